@@ -1,0 +1,130 @@
+"""Tri-state inverter row cell (A, TE_B -> Y), drawn with klayout.db.
+
+Why not PDKMaster/c4m-flexcell: its canvas cannot reach the kit's 3.78 um
+CoreSite row ("Not enough height for fitting one row", ../shared/FLOW_NOTES.md),
+so the cell would not abut sg13g2_stdcell cells. The datasheet records this.
+
+Topology (both strips share the column x positions)::
+
+    PMOS  TE | TE_B | VDD | TE_B | pm | A | Y
+    NMOS  TE | TE_B | VSS |  TE  | nm | A | Y
+          c1   g1     c2    g2        g3  c3
+
+g1 is the enable inverter (TE_B -> TE); g2 is split: its PMOS half is tied to
+TE_B by a poly strap above the PMOS strip, its NMOS half takes TE from c1 on
+Metal1 track A. A and TE_B are pin bars on track B, reaching up over the PMOS
+strip between contact columns.
+"""
+from __future__ import annotations
+
+import math
+
+from ..draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
+from ..tech import RULES as R, snap
+from ..template import row as _row
+
+SEQ = "cgcggc"
+
+
+def _plan(wn: float, wp: float) -> dict[str, float]:
+    """Vertical plan: strips, gate-contact tracks A/B and the top poly strap."""
+    r = _row()
+    n0 = r.nmos_bottom
+    n1 = snap(n0 + wn)
+    p1 = r.pmos_top
+    p0 = snap(p1 - wp)
+    n_cont_top = n1 - R["Cnt.c"]
+    # track A: first Metal1 landing clear of the NMOS contact metal
+    ya = snap(n_cont_top + R["M1.c1"] + R["M1.b"] + r.pin_width / 2)
+    ya = max(ya, snap(n1 + R["Cnt.e"] + R["Cnt.a"] / 2))
+    # track B: poly pads of A and B separated by Gat.b
+    yb = snap(ya + POLY_PAD + R["Gat.b"])
+    need_p0 = yb + POLY_PAD / 2 + R["Gat.b"] + R["Gat.c"]
+    if p0 < need_p0 - 1e-9:
+        raise ValueError(f"wp={wp} um too wide for the row with wn={wn} um: "
+                         f"PMOS bottom {p0:.3f} < {need_p0:.3f}; reduce wp or wn")
+    strap0 = snap(p1 + R["Gat.d"])
+    strap1 = snap(strap0 + R["Gat.a"])
+    tie_bottom = r.height - r.tap_active_half
+    if strap1 > tie_bottom - R["Gat.d"] + 1e-9:
+        raise ValueError("template pmos_top leaves no room for the poly strap under the NWell tie")
+    m1_top = snap(r.height - r.rail_width / 2 - R["M1.b"])   # signal Metal1 below the VDD rail
+    return dict(n0=n0, n1=n1, p0=p0, p1=p1, ya=ya, yb=yb, strap0=strap0, strap1=strap1,
+                m1_top=m1_top, m1_bot=snap(r.rail_width / 2 + R["M1.b"]))
+
+
+def tinv(*, name: str = "flintmux_tinv_1", wn: float = 0.64, wp: float = 0.90) -> RowCell:
+    """Draw a tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
+
+    wn, wp: NMOS/PMOS widths in um of every device (stack and enable inverter).
+    Raises ValueError when a width is below the kit minimum or does not fit the row.
+    """
+    r = _row()
+    wmin = max(R["Act.a"], R["Cnt.a"] + 2 * R["Cnt.c"])
+    for nm, w in (("wn", wn), ("wp", wp)):
+        if w < wmin:
+            raise ValueError(f"{nm}={w} um is below the minimum contacted width {wmin} um")
+    y = _plan(wn, wp)
+    span = RowCell.strip_span(SEQ)
+    margin = R["pSD.c"]                      # PMOS Activ kept inside the cell's pSD
+    sites = math.ceil((span + 2 * margin) / r.site_width - 1e-9)
+    c = RowCell(name, sites)
+    x0 = snap((c.width - span) / 2 + END_EXT)
+    xs = RowCell.columns(SEQ, x0)
+    _place(c, xs, y)
+    _route(c, xs, y)
+    _add_pins(c, xs, y)
+    return c
+
+
+def _place(c: RowCell, xs: list[float], y: dict[str, float]) -> None:
+    c1, g1, c2, g2, g3, c3 = xs
+    c.frame()
+    xa0, xa1 = c1 - END_EXT, c3 + END_EXT
+    c.rect("Activ", xa0, y["n0"], xa1, y["n1"])
+    c.rect("Activ", xa0, y["p0"], xa1, y["p1"])
+    c.pmos_implant(y["p0"])
+    L2 = R["Gat.a"] / 2
+    ext = R["Gat.c"]
+    c.rect("GatPoly", g1 - L2, y["n0"] - ext, g1 + L2, y["strap1"])           # TE_B, both strips
+    c.rect("GatPoly", g2 - L2, y["n0"] - ext, g2 + L2, y["ya"])               # TE, NMOS half
+    c.rect("GatPoly", g2 - L2, y["p0"] - ext, g2 + L2, y["strap1"])           # TE_B, PMOS half
+    c.rect("GatPoly", g1 - L2, y["strap0"], g2 + L2, y["strap1"])             # strap g1-g2
+    c.rect("GatPoly", g3 - L2, y["n0"] - ext, g3 + L2, y["p1"] + ext)         # A
+    c.poly_contact(g1, y["yb"])
+    c.poly_contact(g2, y["ya"])
+    c.poly_contact(g3, y["yb"])
+
+
+def _route(c: RowCell, xs: list[float], y: dict[str, float]) -> None:
+    c1, g1, c2, g2, g3, c3 = xs
+    r = c.rowt
+    cc, e = R["Cnt.c"], R["M1.c1"]
+    m = R["M1.a"] / 2
+    nc = {x: c.cont_column(x, y["n0"] + cc, y["n1"] - cc) for x in (c1, c2, c3)}
+    pc = {x: c.cont_column(x, y["p0"] + cc, min(y["p1"] - cc, y["strap0"] - R["Cnt.f"]))
+          for x in (c1, c2, c3)}
+    # TE: both drains on c1, then along track A to the NMOS half of g2
+    c.rect("Metal1", c1 - m, nc[c1][0] - e, c1 + m, pc[c1][1] + e)
+    h = r.pin_width / 2
+    c.rect("Metal1", c1 - m, y["ya"] - h, g2 + h, y["ya"] + h)
+    # sources to the rails
+    c.rect("Metal1", c2 - m, 0, c2 + m, nc[c2][1] + e)
+    c.rect("Metal1", c2 - m, pc[c2][0] - e, c2 + m, r.height)
+    # Y: both drains on c3, widened to a pin bar away from g3
+    c.rect("Metal1", c3 - m, nc[c3][0] - e, c3 - m + r.pin_width, pc[c3][1] + e)
+    # A and TE_B pin bars over the PMOS strip between contact columns
+    for g in (g1, g3):
+        c.rect("Metal1", g - h, y["yb"] - h, g + h, y["m1_top"])
+    c._ycont = (nc, pc)
+
+
+def _add_pins(c: RowCell, xs: list[float], y: dict[str, float]) -> None:
+    c1, g1, c2, g2, g3, c3 = xs
+    h = c.rowt.pin_width / 2
+    nc, pc = c._ycont
+    c.label("TE_B", "Metal1", (g1 - h, y["yb"] - h, g1 + h, y["m1_top"]))
+    c.label("A", "Metal1", (g3 - h, y["yb"] - h, g3 + h, y["m1_top"]))
+    m = R["M1.a"] / 2
+    c.label("Y", "Metal1", (c3 - m, nc[c3][0] - R["M1.c1"], c3 - m + c.rowt.pin_width,
+                            pc[c3][1] + R["M1.c1"]), "OUTPUT")

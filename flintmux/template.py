@@ -1,0 +1,82 @@
+"""The slice/row template: geometry every generator reads (template/flintmux.toml)."""
+from __future__ import annotations
+
+import re
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import FlowError
+from .tech import kit_file
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "template" / "flintmux.toml"
+
+
+def load(path: Path = TEMPLATE) -> dict:
+    if not path.exists():
+        raise FlowError(f"template file missing: {path}")
+    with path.open("rb") as fh:
+        return tomllib.load(fh)
+
+
+def lef_macro_size(lef: Path, macro: str) -> tuple[float, float]:
+    """SIZE w BY h of one MACRO (or SITE) in a LEF file."""
+    text = lef.read_text(errors="replace")
+    m = re.search(rf"^\s*(?:MACRO|SITE)\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\b",
+                  text, re.S | re.M)
+    if not m:
+        raise FlowError(f"{macro} not found in {lef}; check io_reference_macro in {TEMPLATE.name}")
+    s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+    if not s:
+        raise FlowError(f"{macro} in {lef} has no SIZE statement")
+    return float(s.group(1)), float(s.group(2))
+
+
+@dataclass(frozen=True)
+class Row:
+    """Row-cell canvas: the numbers of one CoreSite row (c4m-flexcell's canvas idea)."""
+    site_width: float
+    height: float
+    rail_width: float
+    pin_width: float
+    tap_active_half: float
+    nmos_bottom: float
+    pmos_top: float
+    nwell_bottom: float
+    m1_pitch: float
+    m2_pitch: float
+
+
+@dataclass(frozen=True)
+class Slice:
+    """Pad-pitch slice canvas; width follows the kit's IO pad LEF."""
+    width: float
+    height: float
+    supply_layer: str
+    supply_width: float
+    bias_layer: str
+    bias_width: float
+    bias_offset: float
+    pin_layer: str
+    io_lef: Path
+    io_macro: str
+
+
+@lru_cache(maxsize=None)
+def row(path: Path = TEMPLATE) -> Row:
+    t = load(path)["row"]
+    return Row(**{k: float(t[k]) for k in Row.__dataclass_fields__})
+
+
+def slice_canvas(path: Path = TEMPLATE, io_lef: Path | None = None) -> Slice:
+    """Slice numbers; ``io_lef`` overrides the kit LEF (tests feed a modified copy)."""
+    t = load(path)
+    lef = io_lef or kit_file(t["kit"]["io_lef"])
+    s = t["slice"]
+    width, _ = lef_macro_size(lef, s["io_reference_macro"])
+    return Slice(width=width, height=float(s["height"]), supply_layer=s["supply_layer"],
+                 supply_width=float(s["supply_width"]), bias_layer=s["bias_layer"],
+                 bias_width=float(s["bias_width"]), bias_offset=float(s["bias_offset"]),
+                 pin_layer=s["pin_layer"], io_lef=lef, io_macro=s["io_reference_macro"])
