@@ -1,0 +1,42 @@
+# flintmux: `make` builds every cell and view; `make check` runs the whole verification.
+SHELL   := /bin/bash
+VENV    ?= .venv
+PY      := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+# the kit's ngspice .spiceinit loads its OSDI models from $PDK_ROOT/$PDK
+export PDK := ihp-sg13g2
+TOOLS   := ngspice magic netgen iverilog verilator openroad sta klayout
+PYBASE  ?= python3.11
+
+.PHONY: all setup tools check test build drc lvs sim clean
+
+all: build
+
+$(VENV)/.installed: requirements.txt
+	@command -v $(PYBASE) >/dev/null || { echo "setup: $(PYBASE) not found; install Python 3.11 or run make PYBASE=/path/to/python3.11"; exit 2; }
+	@test -d $(VENV) || $(PYBASE) -m venv $(VENV)
+	@$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+	@echo "[setup] Python packages installed into $(VENV) (pinned in requirements.txt)"
+
+tools:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: IHP SG13G2 kit not found at $(PDK_ROOT)/ihp-sg13g2; set PDK_ROOT"; exit 2; }
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "setup: '$$t' not found on PATH; install it (see README: tools)"; exit 2; }; done
+	@echo "[setup] kit and tools present: $(TOOLS)"
+
+setup: $(VENV)/.installed tools
+
+build: setup
+	@$(PY) -m flintmux build
+
+drc lvs sim: setup
+	@$(PY) -m flintmux $@
+
+check: setup
+	@$(PY) -m pytest -p no:cacheprovider tests
+
+test: check
+
+clean:
+	rm -rf build

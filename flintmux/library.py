@@ -1,0 +1,61 @@
+"""The cell list: every flintmux cell, its generator and its logic pins.
+
+A new cell joins the library (build, DRC, LVS, extraction, simulation, block)
+by one entry here plus its folder cells/<name>/ with the hand-written CDL and
+the Verilog model.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from .errors import FlowError
+from .generators.tinv import tinv
+from .template import ROOT
+
+CELLS_DIR = ROOT / "cells"
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    make: Callable                  # generator: make(name=..., **params) -> RowCell
+    params: dict = field(default_factory=dict)
+    inputs: tuple[str, ...] = ()
+    outputs: tuple[str, ...] = ()
+    kind: str = "row"               # "row" (CoreSite) or "slice" (pad pitch)
+    generator: str = "klayout.db"   # which drawing engine, for the datasheet
+    why: str = ("PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row "
+                "(\"Not enough height for fitting one row\")")
+
+    @property
+    def folder(self) -> Path:
+        return CELLS_DIR / self.name
+
+    @property
+    def cdl(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return self.folder / f"{self.name}.v"
+
+    def draw(self):
+        return self.make(name=self.name, **self.params)
+
+
+CELLS: dict[str, CellSpec] = {c.name: c for c in [
+    CellSpec("flintmux_tinv_1", tinv, dict(wn=0.64, wp=0.90), ("A", "TE_B"), ("Y",)),
+]}
+
+
+def get(name: str) -> CellSpec:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise FlowError(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}") from None
+
+
+def select(names: list[str] | None) -> list[CellSpec]:
+    return [get(n) for n in names] if names else list(CELLS.values())

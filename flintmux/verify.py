@@ -1,0 +1,198 @@
+"""Verification harness: kit DRC, kit LVS, Magic extraction, extracted simulation.
+
+Every step runs the kit's own decks/tools on files rebuilt from source:
+
+* DRC  -- the kit's run_drc.py --no_density on ONE batched GDS holding every
+          cell, each as an abutment array (three copies in a row between kit
+          sg13g2_inv_1 cells, and an X-mirrored row above sharing the VDD rail).
+          Violations are counted from the .lyrdb report, not the summary line.
+* LVS  -- the kit's run_lvs.py against the hand-written CDL in cells/<name>/.
+          run_lvs.py exits 0 on a mismatch, so its log is parsed.
+* EXT  -- Magic with the kit's magicrc: extract all, C parasitics to ground and
+          coupling (cthresh 0), written as X-device SPICE for the kit models.
+* SIM  -- flintmux.funcsim: the extracted netlist in ngspice vs the Verilog
+          model in iverilog, at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C).
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from .build import BUILD, GDS_DIR, atomic_write_layout, build_cell
+from .errors import FlowError
+from .library import CellSpec
+from .tech import kit_file, kit_root
+from .template import load as load_template
+
+KIT_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+KIT_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
+KIT_MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
+DRC_TOP = "flintmux_drc_top"
+KIT_NEIGHBOUR = "sg13g2_inv_1"   # abutment partner from the kit, both sides of each array
+ARRAY_COPIES = 3
+
+
+def need_tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise FlowError(f"'{name}' is not installed or not on PATH; install it (see README, make setup)")
+    return path
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's decks: ours (klayout, pandas, docopt, PyYAML in .venv)."""
+    return sys.executable
+
+
+# ---------------------------------------------------------------- DRC ---------
+@dataclass
+class DrcResult:
+    total: int
+    by_rule: dict[str, int]
+    by_block: dict[str, int]
+    run_dir: Path
+
+    @property
+    def ok(self) -> bool:
+        return self.total == 0
+
+
+def _copy_kit_cell(target: db.Layout, name: str) -> db.Cell:
+    src = db.Layout()
+    src.read(str(kit_file(load_template()["kit"]["stdcell_gds"])))
+    kc = src.cell(name)
+    if kc is None:
+        raise FlowError(f"kit cell {name} not found in sg13g2_stdcell.gds")
+    new = target.create_cell(name)
+    new.copy_tree(kc)
+    return new
+
+
+def drc_layout(gds_paths: dict[str, Path], out: Path) -> dict[str, tuple[float, float]]:
+    """Batch every cell's abutment array into one GDS; returns each block's y-range (um)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(DRC_TOP)
+    kit = _copy_kit_cell(ly, KIT_NEIGHBOUR)
+    kit_w = kit.bbox_per_layer(ly.layer(189, 4)).width() or kit.bbox().width()
+    blocks, y = {}, 0
+    for name, path in gds_paths.items():
+        src = db.Layout()
+        src.read(str(path))
+        c = ly.create_cell(name)
+        c.copy_tree(src.cell(name))
+        w = c.bbox_per_layer(ly.layer(189, 4)).width()
+        h = c.bbox_per_layer(ly.layer(189, 4)).height()
+        row = [kit] + [c] * ARRAY_COPIES + [kit]
+        for mirrored, yb in ((False, y), (True, y + 2 * h)):
+            x = 0
+            for cell in row:
+                t = db.Trans(0, mirrored, x, yb)   # mirrored: flipped about the x axis
+                top.insert(db.CellInstArray(cell.cell_index(), t))
+                x += kit_w if cell is kit else w
+        blocks[name] = (y * 0.001, (y + 2 * h) * 0.001)
+        y += 2 * h + 6000          # 6 um between blocks: wells and implants well apart
+    atomic_write_layout(ly, out)
+    return blocks
+
+
+def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc") -> DrcResult:
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    gds = run_dir / f"{DRC_TOP}.gds"
+    blocks = drc_layout(gds_paths, gds)
+    deck = kit_file(KIT_DRC)
+    cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={DRC_TOP}", "--no_density",
+           f"--run_dir={run_dir}", f"--mp={os.cpu_count() or 2}"]
+    with open(run_dir / "run_drc.out", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise FlowError(f"run_drc.py wrote no .lyrdb report; see {run_dir / 'run_drc.out'}")
+    full = [r for r in reports if r.name.endswith("_full.lyrdb")] or reports
+    by_rule: dict[str, int] = {}
+    by_block: dict[str, int] = {}
+    for rep in full:
+        db_ = rdb.ReportDatabase("drc")
+        db_.load(str(rep))
+        for cat in db_.each_category():
+            n = cat.num_items()
+            if n:
+                by_rule[cat.name()] = by_rule.get(cat.name(), 0) + n
+        for item in db_.each_item():
+            cat = db_.category_by_id(item.category_id()).name()
+            y = None
+            for v in item.each_value():
+                for getter in ("box", "polygon", "edge_pair", "edge"):
+                    try:
+                        g = getattr(v, getter)()
+                    except Exception:
+                        g = None
+                    if g is not None:
+                        y = g.bbox().center().y
+                        break
+                if y is not None:
+                    break
+            where = next((n for n, (y0, y1) in blocks.items() if y is not None and y0 - 3 <= y <= y1 + 3),
+                         "?")
+            key = f"{where}:{cat}"
+            by_block[key] = by_block.get(key, 0) + 1
+    return DrcResult(sum(by_rule.values()), by_rule, by_block, run_dir)
+
+
+# ---------------------------------------------------------------- LVS ---------
+@dataclass
+class LvsResult:
+    ok: bool
+    message: str
+    run_dir: Path
+
+
+def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
+    if not cdl.is_file():
+        raise FlowError(f"hand-written CDL missing for {cell}: {cdl}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)     # a reused run_dir keeps old logs that can read PASS
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={cell}", f"--run_dir={run_dir}"]
+    out = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    (run_dir / "run_lvs.out").write_text(out.stdout + out.stderr)
+    text = out.stdout + out.stderr
+    for log in run_dir.glob("*.log"):
+        text += log.read_text(errors="replace")
+    if "Netlists don't match" in text or "Comparison mode: FAIL" in text:
+        return LvsResult(False, "netlists don't match", run_dir)
+    if "Congratulations! Netlists match" in text:
+        return LvsResult(True, "match", run_dir)
+    return LvsResult(False, f"no LVS verdict (see {run_dir / 'run_lvs.out'})", run_dir)
+
+
+# ---------------------------------------------------------------- EXT ---------
+def extract(cell: str, gds: Path, outdir: Path) -> Path:
+    """Magic extraction with coupling and ground capacitance (no series R)."""
+    need_tool("magic")
+    if outdir.exists():
+        shutil.rmtree(outdir)
+    outdir.mkdir(parents=True)
+    tcl = outdir / "extract.tcl"
+    tcl.write_text("\n".join([
+        f"gds read {gds.resolve()}", f"load {cell}", "select top cell", "extract all",
+        "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
+        f"ext2spice -o {cell}.spice", "quit -noprompt", ""]))
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(KIT_MAGICRC)), str(tcl)]
+    out = subprocess.run(cmd, capture_output=True, text=True, cwd=outdir)
+    (outdir / "magic.log").write_text(out.stdout + out.stderr)
+    net = outdir / f"{cell}.spice"
+    if not net.is_file() or ".subckt" not in net.read_text():
+        raise FlowError(f"Magic extraction of {cell} wrote no netlist; see {outdir / 'magic.log'}")
+    return net

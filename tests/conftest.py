@@ -1,0 +1,42 @@
+"""Shared, session-wide results: every cell built once, DRC batched once."""
+from __future__ import annotations
+
+import time
+
+import pytest
+
+from flintmux.build import BUILD, build_cell
+from flintmux.library import CELLS
+
+SUMMARY: dict[tuple[str, str], str] = {}
+
+
+def record(cell: str, step: str, verdict: str) -> None:
+    SUMMARY[(cell, step)] = verdict
+
+
+@pytest.fixture(scope="session")
+def gds():
+    return {name: build_cell(spec) for name, spec in CELLS.items()}
+
+
+@pytest.fixture(scope="session")
+def drc(gds):
+    from flintmux.verify import run_drc
+    t = time.monotonic()
+    res = run_drc(gds)
+    res.seconds = time.monotonic() - t
+    return res
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not SUMMARY:
+        return
+    steps = sorted({s for _, s in SUMMARY}, key=["drc", "lvs", "ext", "sim-typ", "sim-slow"].index
+                   if all(s in ["drc", "lvs", "ext", "sim-typ", "sim-slow"] for _, s in SUMMARY) else str)
+    cells = sorted({c for c, _ in SUMMARY})
+    tr = terminalreporter
+    tr.section("flintmux cell summary")
+    tr.write_line(f"{'cell':26s}" + "".join(f"{s:>10s}" for s in steps))
+    for c in cells:
+        tr.write_line(f"{c:26s}" + "".join(f"{SUMMARY.get((c, s), '-'):>10s}" for s in steps))

@@ -1,0 +1,101 @@
+# flintmux
+
+A small transmit-cell kit for the IHP SG13G2 open PDK, for an optical-link chip
+team: row cells on the kit's CoreSite (0.48 x 3.78 um) that abut and mix with
+`sg13g2_stdcell` in an OpenROAD block (serialising half-rate 2:1 mux, 2:1 muxes,
+tri-state inverters and buffers, delay cells), and pad-pitch slices that stack
+beside an `sg13g2_io` pad (driver slice, termination, bias, swing reference,
+tap/decap/fill/tie). Every cell ships a hand-written CDL, generator source, LEF,
+Verilog with specify blocks, Liberty from our own ngspice runs and a one-page
+datasheet. The contract is `../shared/STATEMENT_OF_WORK.md`.
+
+## Two commands
+
+    make          # set up (first run), then build every cell and view into build/
+    make check    # the whole verification (pytest): DRC, LVS, extraction, simulation, ...
+
+`.ci/run` runs the same on a clean clone, prints each stage's time and ends with
+`N passed, N failed`.
+
+Needs: the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`),
+Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta klayout`.
+`make setup` checks each and names what is missing in one line.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `setup` | creates `.venv` (git-ignored) and installs `requirements.txt` (every package pinned); checks kit and tools |
+| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`) |
+| `drc` | one batched GDS with every cell as an abutment array, the kit's `run_drc.py --no_density`; counts violations from the `.lyrdb` |
+| `lvs` | the kit's `run_lvs.py` for each cell against `cells/<name>/<name>.cdl` |
+| `sim` | Magic extraction, then the extracted netlist in ngspice against the Verilog model at typ and slow |
+| `check` | all of the above and the harness's own failure proofs, as pytest tests, with a summary table |
+| `clean` | removes `build/` |
+
+`python -m flintmux {build,drc,lvs,sim} [CELL ...]` runs one step on chosen cells.
+
+## Layout
+
+    template/flintmux.toml   the row/slice template every generator reads (numbers + sources)
+    flintmux/tech.py         design rules (c4m-pdk-ihpsg13g2 technology, kit deck where stricter) and GDS layers
+    flintmux/template.py     template loader; slice width read from the sg13g2_io LEF at build time
+    flintmux/draw.py         klayout.db primitives in kit layer names; RowCell canvas (frame, ties, columns)
+    flintmux/generators/     one generator per cell family, split into place / route / add_pins
+    flintmux/library.py      the cell list: generator, parameters, logic pins
+    flintmux/verify.py       kit DRC, kit LVS, Magic extraction
+    flintmux/funcsim.py      extracted SPICE (ngspice) vs Verilog (iverilog), with Z detection
+    flintmux/damage.py       damaged copies that prove each check can fail
+    cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
+    tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
+
+## Template (statement of work item 1)
+
+`template/flintmux.toml` fixes the numbers; each carries its source.
+Row: CoreSite 0.48 x 3.78 um (checked against the kit LEF by a test), 0.44 um
+Metal1 rails centred on the row edges like the kit's (so rails abut), pins on
+Metal1, **taps in the rails** (every row cell carries its substrate tie under VSS
+and its NWell tie under VDD across its full width, so no tap cells are needed and
+LU.a/LU.b hold in any mix). Slice: width is the SIZE of `sg13g2_IOPadOut16mA` in
+the kit's `sg13g2_io.lef`, read at build time (80 um today; a test feeds a
+widened LEF and sees 90 um); height 40 um, supplies on Metal3 straps, bias on its
+own Metal4 track, pins on Metal2, a tie ring per slice.
+
+## Generators
+
+PDKMaster + c4m-flexcell were tried first. Their canvas cannot reach the
+3.78 um CoreSite row ("Not enough height for fitting one row"; narrower rails
+give Cnt/pSD/LU errors), so row cells are drawn with `klayout.db`; design-rule
+values still come from c4m-pdk-ihpsg13g2's technology object. Each datasheet
+records its cell's generator and why.
+
+## Verification choices
+
+- DRC: kit `run_drc.py --no_density --mp=N`, one run over a GDS holding every cell
+  as three abutted copies between kit `sg13g2_inv_1` cells plus an X-mirrored row
+  sharing the VDD rail. Zero violations required, counted from the report database.
+- LVS: the kit's KLayout deck, against the hand CDL (never one derived from layout);
+  the verdict is parsed from a fresh run directory each time.
+- Extraction: Magic (`extract all`, `ext2spice cthresh 0`), because it is fast
+  (0.3 s/cell), writes X-device netlists that simulate directly with the kit's
+  models, and the flow notes measured it against the kit's Liberty (8-15 % slower
+  than schematic, as expected). klayout-pex needs Python 3.12 and a second venv.
+- Simulation: one ngspice process per cell and corner: typ = `mos_tt`, 1.20 V,
+  25 C; slow = `mos_ss`, 1.08 V, 125 C. Tri-state outputs are judged Z when a copy
+  with a weak pull-up and a copy with a weak pull-down disagree.
+
+## Packages named in the statement of work
+
+| package | status |
+|---|---|
+| PDKMaster | 0.12.1 from PyPI (in `.venv`) |
+| c4m-flexcell | 0.4.7 from PyPI; canvas too tall for CoreSite, see Generators |
+| c4m-pdk-ihpsg13g2 | 0.1.3 from PyPI; source of design-rule values |
+| klayout (Python) | 0.30.8 from PyPI, matching the system KLayout 0.30.8 |
+| ngspice, Magic, netgen, OpenROAD, OpenSTA, iverilog, Verilator | system tools on this machine type (see FLOW_NOTES) |
+
+## Cells
+
+| cell | function | generator | status |
+|---|---|---|---|
+| flintmux_tinv_1 | Y = !A if TE_B=0 else Z | klayout.db | DRC 0, LVS match, extracted sim = Verilog at typ and slow |
