@@ -24,6 +24,12 @@ class CellSpec:
     params: dict = field(default_factory=dict)
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
+    # Liberty-style function per output (e.g. {"Y": "!A"}), and the three_state
+    # condition per tri-state output ({"Y": "TE_B"}: high impedance while TE_B is 1).
+    function: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
+    sequential: dict = field(default_factory=dict)   # clocked cells: clock pin, launch edges
+    kit_peer: tuple[str, ...] = ()  # nearest sg13g2_stdcell cells, for the datasheet comparison
     kind: str = "row"               # "row" (CoreSite) or "slice" (pad pitch)
     generator: str = "klayout.db"   # which drawing engine, for the datasheet
     why: str = ("PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row "
@@ -46,7 +52,9 @@ class CellSpec:
 
 
 CELLS: dict[str, CellSpec] = {c.name: c for c in [
-    CellSpec("flintmux_tinv_1", tinv, dict(wn=0.64, wp=0.90), ("A", "TE_B"), ("Y",)),
+    CellSpec("flintmux_tinv_1", tinv, dict(wn=0.64, wp=0.90), ("A", "TE_B"), ("Y",),
+             function={"Y": "!A"}, three_state={"Y": "TE_B"},
+             kit_peer=("sg13g2_einvn_2",)),
 ]}
 
 
