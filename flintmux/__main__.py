@@ -52,9 +52,11 @@ def _cmd_sim(cells) -> int:
     for s in cells:
         net = extract(s.name, build_cell(s), BUILD / "ext" / s.name)
         for corner in ("typ", "slow"):
+            vectors, warmup = s.sim_vectors()
             r = functional_check(cell=s.name, spice_path=net, verilog_path=s.verilog,
                                  inputs=list(s.inputs), outputs=list(s.outputs), corner=corner,
-                                 workdir=BUILD / "sim" / s.name / corner)
+                                 workdir=BUILD / "sim" / s.name / corner, vectors=vectors,
+                                 warmup=warmup)
             bad += not r.ok
             print(f"[sim]   {s.name:24s} {corner:4s} {r.message}")
     return 1 if bad else 0

@@ -329,7 +329,14 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
 
 def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs: list[str],
                      outputs: list[str], corner: str, workdir: Path,
-                     vectors: list[dict[str, int]] | None = None, load_ff: float = 5.0) -> CheckResult:
+                     vectors: list[dict[str, int]] | None = None, load_ff: float = 5.0,
+                     warmup: int = 0) -> CheckResult:
+    """Compare the SPICE netlist with the Verilog model vector by vector.
+
+    Vectors are applied in order, so a sequence also checks sequential cells;
+    the first ``warmup`` rows (state still unknown in the model) are simulated
+    but not compared.
+    """
     import time
     t0 = time.monotonic()
     if corner not in CORNERS:
@@ -374,7 +381,7 @@ def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs:
     s_rows, volts = _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff)
 
     rows = [(vec, vo, so) for vec, vo, so in zip(vectors, v_rows, s_rows)]
-    bad = sum(1 for _, vo, so in rows if vo != so)
+    bad = sum(1 for _, vo, so in rows[warmup:] if vo != so)
     dt = time.monotonic() - t0
     msg = (f"{cell} @ {corner}: {len(rows)} vectors, " +
            ("all match" if not bad else f"{bad} mismatch(es)") + f" ({dt:.1f}s)")

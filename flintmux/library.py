@@ -12,6 +12,7 @@ from typing import Callable
 
 from .errors import FlowError
 from .generators.tinv import tinv
+from .generators.mux import mux2ti, sermux
 from .template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -47,6 +48,14 @@ class CellSpec:
     def verilog(self) -> Path:
         return self.folder / f"{self.name}.v"
 
+    def sim_vectors(self) -> tuple[list[dict[str, int]] | None, int]:
+        """(vectors, warm-up rows) for the functional check; None = exhaustive."""
+        if self.sequential:
+            from .vectors import SERIALISER_WARMUP, serialiser
+            q = self.sequential
+            return serialiser(clock=q["clock"], rise=q["rise"], fall=q["fall"]), SERIALISER_WARMUP
+        return None, 0
+
     def draw(self):
         return self.make(name=self.name, **self.params)
 
@@ -55,6 +64,14 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("flintmux_tinv_1", tinv, dict(wn=0.64, wp=0.90), ("A", "TE_B"), ("Y",),
              function={"Y": "!A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_einvn_2",)),
+    # --- muxes (issue 5) ---
+    *[CellSpec(f"flintmux_mux2ti_{d}", mux2ti, dict(nf=d), ("A0", "A1", "S"), ("X",),
+               function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
+      for d in (1, 2, 4)],
+    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),
+               sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
+               kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
+      for d in (1, 2)],
 ]}
 
 

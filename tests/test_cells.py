@@ -38,8 +38,9 @@ def extracted(gds):
 def test_extracted_matches_verilog(name, corner, extracted):
     spec = CELLS[name]
     record(name, "ext", "magic-C")
+    vectors, warmup = spec.sim_vectors()
     res = functional_check(cell=name, spice_path=extracted[name], verilog_path=spec.verilog,
                            inputs=list(spec.inputs), outputs=list(spec.outputs), corner=corner,
-                           workdir=BUILD / "sim" / name / corner)
+                           workdir=BUILD / "sim" / name / corner, vectors=vectors, warmup=warmup)
     record(name, f"sim-{corner}", "match" if res.ok else "FAIL")
     assert res.ok, f"{name} @ {corner}:\n{res.table()}"
