@@ -29,6 +29,7 @@ setup: $(VENV)/.installed tools
 
 build: setup
 	@$(PY) -m flintmux build
+	@$(PY) -m flintmux.lef
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@

@@ -17,8 +17,8 @@ module flintmux_sermux_1 (Y, CK, D0, D1);
 
 	// Function
 
-	always @(CK or D0) if (!CK) q0 = D0;	// latch 0 transparent while CK=0
-	always @(CK or D1) if (CK) q1 = D1;	// latch 1 transparent while CK=1
+	always_latch if (!CK) q0 = D0;	// latch 0 transparent while CK=0
+	always_latch if (CK) q1 = D1;	// latch 1 transparent while CK=1
 	assign Y = CK ? q0 : q1;
 
 	// Timing

@@ -1,0 +1,240 @@
+"""Not a kit cell: ``python -m flintmux.xor [CELL ...]``.
+
+Every flintmux cell is compared with every cell of the kit's sg13g2_stdcell and
+sg13g2_io libraries by a KLayout XOR of Activ (1/0), GatPoly (5/0) and Metal1
+(8/0), flattened and merged, in all 8 orientations (4 rotations, each with and
+without a mirror), aligned at the origin and by bounding box. A pair is EQUAL
+when the XOR area is 0 on all three layers for some orientation and alignment;
+any equal pair fails the check. The closest pair and its XOR area are printed.
+
+What "equal" needs, and why the search is still exact while fast:
+
+* Geometry is compared as merged, flattened regions on the three layers only:
+  a copy that was re-fractured, put in a sub-cell, renamed, or given extra
+  shapes on other layers (labels, implants, pins) is still found equal.
+* Any translation is covered by the bounding-box alignment: two equal
+  regions have the same bounding box, so aligning the lower-left corners of the
+  three-layer bounding boxes finds a shifted copy wherever it sits. Origin
+  alignment (orientation about 0,0, no shift) is run as well.
+* Pre-filters never skip an equal pair: equal regions have equal area per
+  layer, and |area(a) - area(b)| <= area(a XOR b) on each layer. That sum is a
+  lower bound on every orientation's XOR area, so kit cells are taken in order
+  of that bound and the exact XOR stops once the bound reaches the best XOR so
+  far. A pair whose bounding boxes differ in size (after rotation) cannot be
+  equal after bbox alignment; it is still XOR-ed when it can be the closest.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+from .errors import FlowError
+from .tech import LAYERS, kit_file
+from .template import load as load_template
+
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+DBU = 0.001
+# (rotation in quarter turns, mirror about x before rotating)
+ORIENTATIONS = [(r, m) for m in (False, True) for r in range(4)]
+# KLayout's names: r0 r90 r180 r270, m0 (mirror at the x axis) m45 m90 (at the y axis) m135
+ORIENT_NAMES = {o: db.Trans(o[0], o[1], 0, 0).to_s().split()[0] for o in ORIENTATIONS}
+
+
+@dataclass
+class Geo:
+    """One cell's merged, flattened geometry on the XOR layers (database units of 1 nm)."""
+    lib: str
+    name: str
+    regions: dict[str, db.Region]
+    area: dict[str, int] = field(default_factory=dict)
+    bbox: db.Box = field(default_factory=db.Box)
+
+    def __post_init__(self):
+        self.area = {l: r.area() for l, r in self.regions.items()}
+        b = db.Box()
+        for r in self.regions.values():
+            b += r.bbox()
+        self.bbox = b
+
+    def transformed(self, t: db.Trans) -> dict[str, db.Region]:
+        return {l: r.transformed(t) for l, r in self.regions.items()}
+
+
+def load_library(gds: Path, lib: str, names: list[str] | None = None) -> dict[str, Geo]:
+    """Geo of every cell (or the named ones) of a GDS file."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    scale = ly.dbu / DBU
+    out = {}
+    for c in ly.each_cell():
+        if names is not None and c.name not in names:
+            continue
+        regs = {}
+        for l in XOR_LAYERS:
+            r = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS[l])))
+            if abs(scale - 1) > 1e-12:
+                r = r.transformed(db.ICplxTrans(scale))
+            regs[l] = r.merged()
+        out[c.name] = Geo(lib, c.name, regs)
+    if names is not None:
+        missing = sorted(set(names) - set(out))
+        if missing:
+            raise FlowError(f"{gds} has no cell(s) {missing}")
+    return out
+
+
+@lru_cache(maxsize=1)
+def kit_cells() -> dict[str, Geo]:
+    """Every cell of sg13g2_stdcell.gds and sg13g2_io.gds (sub-cells included)."""
+    t = load_template()["kit"]
+    kit = {}
+    for key, lib in (("stdcell_gds", "sg13g2_stdcell"), ("io_gds", "sg13g2_io")):
+        for name, g in load_library(kit_file(t[key]), lib).items():
+            kit[f"{lib}/{name}"] = g
+    return kit
+
+
+def _trans(orient: tuple[int, bool], shift: db.Vector = db.Vector()) -> db.Trans:
+    rot, mirror = orient
+    return db.Trans(rot, mirror, shift.x, shift.y)    # mirror, rotate, then shift
+
+
+@dataclass
+class Match:
+    ours: str
+    kit: str
+    orient: str
+    align: str
+    xor: dict[str, int]                # per layer, dbu^2
+
+    @property
+    def total(self) -> int:
+        return sum(self.xor.values())
+
+    @property
+    def equal(self) -> bool:
+        return self.total == 0
+
+    def um2(self) -> float:
+        return self.total * DBU * DBU
+
+    def line(self) -> str:
+        per = ", ".join(f"{l} {a * DBU * DBU:.4f}" for l, a in self.xor.items())
+        return (f"{self.ours} ~ {self.kit} [{self.orient}, {self.align} aligned]: "
+                f"XOR {self.um2():.4f} um2 ({per})")
+
+
+def xor_pair(a: Geo, b: Geo, best: int | None = None) -> tuple[Match | None, int]:
+    """Smallest XOR of b onto a over 8 orientations x 2 alignments; (match, exact XOR count)."""
+    found, n = None, 0
+    for orient in ORIENTATIONS:
+        base = _trans(orient)
+        tb = b.bbox.transformed(base)
+        aligns = [("origin", db.Vector())]
+        if not a.bbox.empty() and not tb.empty():
+            aligns.append(("bbox", a.bbox.p1 - tb.p1))
+        for align, shift in aligns:
+            if align == "bbox" and shift == db.Vector() and aligns[0][1] == shift:
+                continue                   # same placement as origin alignment
+            t = _trans(orient, shift)
+            xs, total = {}, 0
+            for l in XOR_LAYERS:
+                x = (a.regions[l] ^ b.regions[l].transformed(t)).area()
+                xs[l] = x
+                total += x
+                if best is not None and total >= best:
+                    break                  # cannot beat the best: stop this placement
+            n += 1
+            if len(xs) == len(XOR_LAYERS) and (best is None or total < best):
+                best = total
+                found = Match(a.name, f"{b.lib}/{b.name}", ORIENT_NAMES[orient], align, xs)
+    return found, n
+
+
+@dataclass
+class Report:
+    closest: dict[str, Match]          # per our cell
+    equal: list[Match]
+    pairs: int
+    exact: int
+    same_bbox: int
+    seconds: float
+
+    @property
+    def ok(self) -> bool:
+        return not self.equal
+
+    def overall(self) -> Match:
+        return min(self.closest.values(), key=lambda m: m.total)
+
+
+def check(ours: dict[str, Geo], kit: dict[str, Geo] | None = None) -> Report:
+    t0 = time.monotonic()
+    kit = kit if kit is not None else kit_cells()
+    closest, equal, exact, same_bbox = {}, [], 0, 0
+    for name, a in ours.items():
+        lb = sorted(((sum(abs(a.area[l] - b.area[l]) for l in XOR_LAYERS), k) for k, b in kit.items()))
+        adims = sorted((a.bbox.width(), a.bbox.height()))
+        same_bbox += sum(sorted((kit[k].bbox.width(), kit[k].bbox.height())) == adims for _, k in lb)
+        best: Match | None = None
+        for bound, k in lb:
+            if best is not None and bound > 0 and bound >= best.total:
+                break                      # sorted: no later kit cell can be closer or equal
+            m, n = xor_pair(a, kit[k], None if best is None or best.total == 0 else best.total)
+            exact += n
+            if m is not None and m.equal:
+                equal.append(m)
+            if m is not None and (best is None or m.total < best.total):
+                best = m
+        if best is None:
+            raise FlowError(f"{name}: no kit cell compared (empty kit library?)")
+        closest[name] = best
+    return Report(closest, equal, len(ours) * len(kit), exact, same_bbox, time.monotonic() - t0)
+
+
+def our_cells(names: list[str] | None = None) -> dict[str, Geo]:
+    from .build import build_cell
+    from .library import select
+    out = {}
+    for spec in select(names):
+        out.update(load_library(build_cell(spec), "flintmux", [spec.name]))
+    return out
+
+
+def print_report(rep: Report, out=sys.stdout) -> None:
+    for name, m in sorted(rep.closest.items()):
+        print(f"[xor]   closest: {m.line()}", file=out)
+    o = rep.overall()
+    print(f"[xor]   closest pair overall: {o.line()}", file=out)
+    print(f"[xor]   {rep.pairs} pairs x 8 orientations x 2 alignments; {rep.exact} placements XOR-ed "
+          f"exactly ({rep.same_bbox} pairs with same bbox size); {rep.seconds:.1f}s", file=out)
+    if rep.equal:
+        for m in rep.equal:
+            print(f"[xor]   EQUAL: {m.line()}", file=out)
+    else:
+        print("[xor]   no flintmux cell equals a kit cell on Activ, GatPoly and Metal1", file=out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m flintmux.xor", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    ap.add_argument("--gds", type=Path, help="compare every cell of this GDS instead of the built cells")
+    a = ap.parse_args(argv)
+    try:
+        ours = load_library(a.gds, "given", a.cells or None) if a.gds else our_cells(a.cells)
+        rep = check(ours)
+    except (FlowError, ValueError) as exc:
+        print(f"flintmux: error: {exc}", file=sys.stderr)
+        return 2
+    print_report(rep)
+    return 0 if rep.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

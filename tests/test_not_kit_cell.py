@@ -1,0 +1,108 @@
+"""Issue 8, "not a kit cell": no flintmux cell equals a sg13g2_stdcell / sg13g2_io cell
+on Activ, GatPoly and Metal1 (XOR, 8 orientations, origin and bbox alignment), and
+the check flags kit cells copied under our names (copies built in build/ only)."""
+from __future__ import annotations
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from flintmux.build import BUILD
+from flintmux.tech import LAYERS, kit_file
+from flintmux.template import ROOT, load as load_template
+from flintmux.xor import check, kit_cells, load_library, print_report
+
+DMG = BUILD / "damage" / "xor"
+
+
+def test_no_cell_equals_a_kit_cell(gds):
+    ours = {}
+    for name, path in gds.items():
+        ours.update(load_library(path, "flintmux", [name]))
+    rep = check(ours)
+    out = BUILD / "xor" / "report.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w") as fh:
+        print_report(rep, fh)
+    print_report(rep)
+    assert set(rep.closest) == set(gds)
+    assert rep.ok, "flintmux cell(s) equal to kit cells:\n" + "\n".join(m.line() for m in rep.equal)
+
+
+def _fake(kit_gds_key: str, kit_cell: str, name: str, trans: db.Trans = db.Trans(),
+          hierarchical: bool = False, nudge_metal1: int = 0) -> "db.Layout":
+    """A copy of a kit cell renamed as if ours, written to build/damage/xor/<name>.gds.
+
+    trans: placement of the copy; hierarchical: the kit geometry sits in a sub-cell
+    instance and the top cell adds a label and a pin shape; nudge_metal1: move one
+    Metal1 shape by that many nm (a near copy that must NOT be flagged equal).
+    """
+    src = db.Layout()
+    src.read(str(kit_file(load_template()["kit"][kit_gds_key])))
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell(name)
+    if hierarchical:
+        sub = ly.create_cell(name + "_core")
+        sub.copy_tree(src.cell(kit_cell))
+        top.insert(db.CellInstArray(sub.cell_index(), trans))
+        top.shapes(ly.layer(*LAYERS["Metal1.text"])).insert(db.Text("A", db.Trans()))
+        top.shapes(ly.layer(*LAYERS["Metal1.pin"])).insert(db.Box(0, 0, 100, 100))
+    else:
+        top.copy_tree(src.cell(kit_cell))
+        top.transform(trans)
+    if nudge_metal1:
+        li = ly.layer(*LAYERS["Metal1"])
+        target = top if not hierarchical else sub
+        sh = next(iter(target.shapes(li).each()))
+        sh.transform(db.Trans(nudge_metal1, 0))
+    path = DMG / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("key,kit_cell,trans,hier", [
+    ("stdcell_gds", "sg13g2_einvn_2", db.Trans(), False),                             # at the origin
+    ("stdcell_gds", "sg13g2_mux2_1", db.Trans(1, True, 1234, -5675), True),          # m45, shifted, in a sub-cell
+    ("stdcell_gds", "sg13g2_inv_1", db.Trans(2, False, 0, 0), False),                # r180 about the origin
+    ("io_gds", "sg13g2_io_inv_x1", db.Trans(3, False, -20005, 7000), True),          # io cell, r270, shifted
+], ids=["einvn_2-origin", "mux2_1-m45-shifted-hier", "inv_1-r180", "io_inv_x1-r270-shifted"])
+def test_renamed_kit_copy_is_flagged(key, kit_cell, trans, hier):
+    name = f"flintmux_fake_{kit_cell}"
+    path = _fake(key, kit_cell, name, trans, hier)
+    rep = check(load_library(path, "flintmux", [name]))
+    lib = "sg13g2_stdcell" if key == "stdcell_gds" else "sg13g2_io"
+    assert not rep.ok, f"copy of {kit_cell} as {name} was not flagged"
+    assert any(m.kit == f"{lib}/{kit_cell}" for m in rep.equal), [m.line() for m in rep.equal]
+    assert rep.closest[name].total == 0
+
+
+def test_near_copy_is_not_equal_but_closest():
+    """One Metal1 shape moved by 5 nm: not equal, and the kit original is the closest cell."""
+    name = "flintmux_fake_near_einvn_2"
+    path = _fake("stdcell_gds", "sg13g2_einvn_2", name, nudge_metal1=5)
+    rep = check(load_library(path, "flintmux", [name]))
+    m = rep.closest[name]
+    assert rep.ok, [x.line() for x in rep.equal]
+    assert m.kit == "sg13g2_stdcell/sg13g2_einvn_2" and m.xor["Activ"] == 0 and m.xor["GatPoly"] == 0
+    assert 0 < m.um2() < 0.05, m.line()
+
+
+def test_cli_exit_status_on_a_copy():
+    name = "flintmux_fake_sg13g2_einvn_2"
+    path = _fake("stdcell_gds", "sg13g2_einvn_2", name)
+    r = subprocess.run([sys.executable, "-m", "flintmux.xor", "--gds", str(path)],
+                       capture_output=True, text=True, cwd=ROOT, timeout=300)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "EQUAL" in r.stdout and "sg13g2_einvn_2" in r.stdout
+
+
+def test_kit_libraries_loaded():
+    kit = kit_cells()
+    libs = {k.split("/")[0] for k in kit}
+    assert libs == {"sg13g2_stdcell", "sg13g2_io"}
+    assert sum(k.startswith("sg13g2_stdcell/") for k in kit) >= 80
+    assert "sg13g2_io/sg13g2_IOPadOut16mA" in kit
