@@ -12,7 +12,8 @@ from typing import Callable
 
 from .errors import FlowError
 from .generators.tinv import tinv
-from .generators.mux import mux2ti, sermux
+from .generators.tristate import tristate
+from .generators.mux import mux2tg, mux2ti, sermux
 from .template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -64,8 +65,27 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("flintmux_tinv_1", tinv, dict(wn=0.64, wp=0.90), ("A", "TE_B"), ("Y",),
              function={"Y": "!A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_einvn_2",)),
+    # --- tri-state inverters and buffers x4/x16, buffers x1 (issue 4) ---
+    CellSpec("flintmux_tinv_4", tristate, dict(fingers=6, wn=0.43, wp=0.60, n_te=1),
+             ("A", "TE_B"), ("Y",), function={"Y": "!A"}, three_state={"Y": "TE_B"},
+             kit_peer=("sg13g2_einvn_4",)),
+    CellSpec("flintmux_tinv_16", tristate, dict(fingers=20, wn=0.52, wp=0.72, n_te=2),
+             ("A", "TE_B"), ("Y",), function={"Y": "!A"}, three_state={"Y": "TE_B"},
+             kit_peer=("sg13g2_einvn_8",)),
+    CellSpec("flintmux_tbuf_1", tristate, dict(fingers=2, wn=0.32, wp=0.45, n_te=1, n_pre=1),
+             ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
+             kit_peer=("sg13g2_ebufn_2",)),
+    CellSpec("flintmux_tbuf_4", tristate, dict(fingers=6, wn=0.43, wp=0.60, n_te=1, n_pre=2),
+             ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
+             kit_peer=("sg13g2_ebufn_4",)),
+    CellSpec("flintmux_tbuf_16", tristate, dict(fingers=20, wn=0.52, wp=0.72, n_te=2, n_pre=4),
+             ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
+             kit_peer=("sg13g2_ebufn_8",)),
     # --- muxes (issue 5) ---
     *[CellSpec(f"flintmux_mux2ti_{d}", mux2ti, dict(nf=d), ("A0", "A1", "S"), ("X",),
+               function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
+      for d in (1, 2, 4)],
+    *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg, dict(nf=d), ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (1, 2, 4)],
     *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),

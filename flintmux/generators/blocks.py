@@ -58,13 +58,19 @@ def plan(wn: float, wp: float) -> dict[str, float]:
 
 
 def m2_tracks(y: dict[str, float]) -> list[float]:
-    """Metal2 track centres where every input bar and output bar can take a Via1."""
+    """Metal2 track centres: the upper band (over "up" bars, from track B to the
+    top) first, then the lower band (over "down" bars, from the bottom to track A)."""
+    r = _row()
     h = R["V1.a"] / 2 + R["V1.c1"]                    # Via1 plus its Metal1 endcap
-    lo = y["yb"] - _row().pin_width / 2 + h
-    hi = y["m1_top"] - h
     pitch = snap(max(R["M2.a"] + R["M2.b"], R["V1.a"] + R["V1.b"]))
-    n = int(math.floor((hi - lo) / pitch + 1e-9)) + 1
-    return [snap(lo + i * pitch) for i in range(n)]
+    m1_bot = snap(r.rail_width / 2 + R["M1.b"])
+    bands = [(y["yb"] - r.pin_width / 2 + h, y["m1_top"] - h),
+             (m1_bot + h, y["ya"] + r.pin_width / 2 - h)]
+    out = []
+    for lo, hi in bands:
+        n = int(math.floor((hi - lo) / pitch + 1e-9)) + 1
+        out += [snap(lo + i * pitch) for i in range(n)]
+    return out
 
 
 # --------------------------------------------------------------- helpers ------
@@ -93,9 +99,14 @@ def _out_bar(c: RowCell, x: float, nc, pc, right: bool = True) -> Box:
     return tuple(snap(v) for v in box)
 
 
-def _in_bar(c: RowCell, g: float, y) -> Box:
+def _in_bar(c: RowCell, g: float, y, band: str = "up") -> Box:
+    """Input bar at a gate: "up" from track B over the PMOS strip, "down" from
+    track A over the NMOS strip, "full" both (only where no track-A metal)."""
     h = c.rowt.pin_width / 2
-    box = (g - h, y["yb"] - h, g + h, y["m1_top"])
+    m1_bot = snap(c.rowt.rail_width / 2 + R["M1.b"])
+    y0 = {"up": y["yb"] - h, "down": m1_bot, "full": m1_bot}[band]
+    y1 = {"up": y["m1_top"], "down": y["ya"] + h, "full": y["m1_top"]}[band]
+    box = (g - h, y0, g + h, y1)
     c.rect("Metal1", *box)
     return tuple(snap(v) for v in box)
 
@@ -133,7 +144,7 @@ def inv(c: RowCell, x: float, y, *, nf: int = 1, out_right: bool = True) -> Bloc
         pass
     pad_g = gates[0]
     c.poly_contact(pad_g, y["yb"])
-    pins = {"A": _in_bar(c, pad_g, y)}
+    pins = {"A": _in_bar(c, pad_g, y, "full")}
     for i, b in enumerate(bars):
         pins["Y" if i == 0 else f"Y{i}"] = b
     return Block("inv", x, xs[-1] + END_EXT, pins)
@@ -162,13 +173,47 @@ def tinv(c: RowCell, x: float, y) -> Block:
     return Block("tinv", x, c3 + END_EXT, pins)
 
 
+def tgmux(c: RowCell, x: float, y) -> Block:
+    """Input inverters and a transmission-gate pair on one diffusion:
+
+        rail | A0 | a0b | g1 | n | g2 | a1b | A1 | rail
+        g1: PMOS gate S, NMOS gate SB (passes a0b while S=0)
+        g2: PMOS gate SB, NMOS gate S (passes a1b while S=1)
+
+    Split gates take their halves from pads on tracks B (up) and A (down).
+    """
+    xs = RowCell.columns("cgcgcgcgc", x + END_EXT)
+    r0, ga0, a0b, g1, n, g2, a1b, ga1, r1 = xs
+    _strips(c, x, r1 + END_EXT, y)
+    ext = R["Gat.c"]
+    for g in (ga0, ga1):
+        _gate(c, g, y["n0"] - ext, y["p1"] + ext)
+        c.poly_contact(g, y["yb"])
+    for g in (g1, g2):
+        _gate(c, g, y["n0"] - ext, y["ya"])
+        _gate(c, g, y["yb"], y["p1"] + ext)
+        c.poly_contact(g, y["ya"])
+        c.poly_contact(g, y["yb"])
+    nc, pc = _contacts(c, xs[0::2], y)
+    for xr in (r0, r1):
+        _to_rails(c, xr, nc, pc)
+    m, e = R["M1.a"] / 2, R["M1.c1"]
+    for xc in (a0b, a1b):
+        c.rect("Metal1", xc - m, nc[xc][0] - e, xc + m, pc[xc][1] + e)
+    pins = {"A0": _in_bar(c, ga0, y, "full"), "A1": _in_bar(c, ga1, y, "full"),
+            "S1": _in_bar(c, g1, y, "up"), "SB1": _in_bar(c, g1, y, "down"),
+            "SB2": _in_bar(c, g2, y, "up"), "S2": _in_bar(c, g2, y, "down"),
+            "Y": _out_bar(c, n, nc, pc)}
+    return Block("tgmux", x, r1 + END_EXT, pins)
+
+
 def block_width(kind: str, **kw) -> float:
-    seq = {"inv": "c" + "gc" * kw.get("nf", 1), "tinv": "cgcggc"}[kind]
+    seq = {"inv": "c" + "gc" * kw.get("nf", 1), "tinv": "cgcggc", "tgmux": "cgcgcgcgc"}[kind]
     return RowCell.strip_span(seq)
 
 
 # --------------------------------------------------------------- composition --
-BLOCKS = {"inv": inv, "tinv": tinv}
+BLOCKS = {"inv": inv, "tinv": tinv, "tgmux": tgmux}
 
 
 def compose(name: str, stages: list[tuple[str, dict, dict]], *, wn: float, wp: float,
@@ -203,35 +248,53 @@ def compose(name: str, stages: list[tuple[str, dict, dict]], *, wn: float, wp: f
             if not keys:
                 raise ValueError(f"{name}: block {b.kind} has no pin {bp}")
             nets.setdefault(net, []).extend(b.pins[k] for k in keys)
-    route_m2(c, nets, m2_tracks(y))
+    tracks = m2_tracks(y)
+    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]))
     for pin, (idx, bp) in pins.items():
         c.label(pin, "Metal1", blocks[int(idx)].pins[bp], "OUTPUT" if pin in outputs else "INPUT")
     return c
 
 
-def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float]) -> dict[str, float]:
+def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
+             n_up: int | None = None) -> dict[str, float]:
     """Join each net's bars by a horizontal Metal2 track and one Via1 per bar."""
     v = R["V1.a"] / 2
     m2h = R["M2.a"] / 2
     ext = v + R["V1.c"] + 0.0                # Metal2 end beyond the outer vias (V1 enclosure)
     ext = max(ext, v + 0.05)                 # Metal2 endcap enclosure of Via1 (V1.c1 on M2 side)
+    n_up = len(tracks) if n_up is None else n_up
     busy: dict[float, list[tuple[float, float]]] = {t: [] for t in tracks}
     used: dict[str, float] = {}
     order = sorted((n for n in nets if len(nets[n]) > 1),
                    key=lambda n: (min(b[0] for b in nets[n]), n))
-    for net in order:
-        bars = nets[net]
+    def reach(b, t):
+        return b[1] + v + R["V1.c1"] <= t + 1e-9 and t <= b[3] - v - R["V1.c1"] + 1e-9
+
+    def place(net, bars):
         xs = [snap((b[0] + b[2]) / 2) for b in bars]
         lo, hi = min(xs) - ext, max(xs) + ext
         for t in tracks:
-            if all(b[1] + v + R["V1.c1"] <= t + 1e-9 and t <= b[3] - v - R["V1.c1"] + 1e-9 for b in bars) \
-                    and all(hi + R["M2.b"] <= a or lo >= z + R["M2.b"] for a, z in busy[t]):
+            if all(reach(b, t) for b in bars) and \
+                    all(hi + R["M2.b"] <= a or lo >= z + R["M2.b"] for a, z in busy[t]):
                 busy[t].append((lo, hi))
-                used[net] = t
                 c.rect("Metal2", lo, t - m2h, hi, t + m2h)
                 for xv in xs:
                     c.rect("Via1", xv - v, t - v, xv + v, t + v)
-                break
-        else:
-            raise ValueError(f"{c.name}: no free Metal2 track for net {net}; tracks {tracks}")
+                return t
+        return None
+
+    for net in order:
+        bars = nets[net]
+        t = place(net, bars)
+        if t is None:
+            # bars in both bands: an upper and a lower group joined through full-height bars
+            up = [b for b in bars if any(reach(b, t) for t in tracks[:n_up])]
+            dn = [b for b in bars if any(reach(b, t) for t in tracks[n_up:])]
+            full = [b for b in bars if b in up and b in dn]
+            if not full or len(up) < 2 or len(dn) < 2 or set(up) | set(dn) != set(bars):
+                raise ValueError(f"{c.name}: net {net} cannot be joined on Metal2 tracks {tracks}")
+            t = (place(net, up), place(net, dn))
+            if None in t:
+                raise ValueError(f"{c.name}: no free Metal2 track for net {net}; tracks {tracks}")
+        used[net] = t
     return used

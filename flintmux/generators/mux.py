@@ -49,3 +49,18 @@ def sermux(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
     ]
     pins = {"CK": ("0", "A"), "D0": ("1", "A"), "Y": ("5", "Y"), "D1": ("9", "A")}
     return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("Y",))
+
+
+def mux2tg(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
+    """X = S ? A1 : A0, transmission-gate style: input inverters, a TG pair,
+    an output inverter with nf fingers; S -> SB by its own inverter."""
+    if nf < 1:
+        raise ValueError(f"nf={nf} must be >= 1")
+    stages = [
+        ("inv", {}, {"A": "S", "Y": "SB"}),
+        ("tgmux", {}, {"A0": "A0", "A1": "A1", "S1": "S", "S2": "S", "SB1": "SB", "SB2": "SB",
+                       "Y": "n"}),
+        ("inv", {"nf": nf}, {"A": "n", "Y": "X"}),
+    ]
+    pins = {"S": ("0", "A"), "A0": ("1", "A0"), "A1": ("1", "A1"), "X": ("2", "Y")}
+    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
