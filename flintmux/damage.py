@@ -51,3 +51,35 @@ def change_gate_net(cdl: Path, out: Path, device: str, new_gate: str) -> None:
         raise ValueError(f"device {device} not found in {cdl}")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
+
+
+def swap_labels(gds: Path, cell: str, out: Path, a: str, b: str, layer: str = "Metal1") -> None:
+    """Swap two pin labels (text and pin shape stay; names trade places)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    li = ly.layer(*LAYERS[layer + ".text"])
+    seen = set()
+    for sh in c.shapes(li).each():
+        if sh.is_text() and sh.text_string in (a, b):
+            seen.add(sh.text_string)
+            sh.text_string = b if sh.text_string == a else a
+    if seen != {a, b}:
+        raise ValueError(f"{cell}: labels {a} and {b} not both found")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+
+
+def remove_via(gds: Path, cell: str, out: Path, x: float, y: float, layer: str = "Via1") -> None:
+    """Delete the one via at (x, y): a cut node (the wire on either side stays)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    li = ly.layer(*LAYERS[layer])
+    p = db.Point(round(x / ly.dbu), round(y / ly.dbu))
+    hits = [sh for sh in c.shapes(li).each() if sh.bbox().contains(p)]
+    if len(hits) != 1:
+        raise ValueError(f"{cell}: expected one {layer} at ({x}, {y}), found {len(hits)}")
+    c.shapes(li).erase(hits[0])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))

@@ -263,6 +263,7 @@ def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
     ext = v + R["V1.c"] + 0.0                # Metal2 end beyond the outer vias (V1 enclosure)
     ext = max(ext, v + 0.05)                 # Metal2 endcap enclosure of Via1 (V1.c1 on M2 side)
     n_up = len(tracks) if n_up is None else n_up
+    c.vias = {}                              # net -> [(x, y)] of its Via1s (damage tests)
     busy: dict[float, list[tuple[float, float]]] = {t: [] for t in tracks}
     used: dict[str, float] = {}
     order = sorted((n for n in nets if len(nets[n]) > 1),
@@ -280,6 +281,7 @@ def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
                 c.rect("Metal2", lo, t - m2h, hi, t + m2h)
                 for xv in xs:
                     c.rect("Via1", xv - v, t - v, xv + v, t + v)
+                    c.vias.setdefault(net, []).append((xv, t))
                 return t
         return None
 
