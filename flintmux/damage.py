@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import LAYERS, RULES
+from .tech import GRID, LAYERS, RULES
 
 
 def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: str = "M1.b",
@@ -22,15 +22,21 @@ def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: st
     li = ly.layer(*LAYERS[layer])
     reg = db.Region(c.begin_shapes_rec(li)).merged()
     space = RULES[rule]
-    pairs = list(reg.space_check(round((space + 0.02) / ly.dbu)).each())
+    grid = round(GRID / ly.dbu)
+    pairs = [p for p in reg.space_check(round((space + 0.02) / ly.dbu)).each()
+             if min(p.first.length(), p.second.length()) >= RULES[layer.replace("Metal", "M") + ".a"] / ly.dbu]
     if not pairs:
         raise ValueError(f"{cell}: no {layer} gap near {rule}={space} to cut")
-    gap = min(pairs, key=lambda p: p.distance()).polygon(0).bbox()
+    pair = min(pairs, key=lambda p: (p.distance(), -p.polygon(0).bbox().area()))
+    gap = pair.polygon(0).bbox()
     keep = round((space - short_by) / ly.dbu)
+
+    def g(v):  # onto the manufacturing grid
+        return int(round(v / grid)) * grid
     if gap.width() <= gap.height():       # gap runs along y: shapes left and right
-        box = db.Box(gap.left, gap.bottom, gap.right - keep, gap.top)
+        box = db.Box(g(gap.left), g(gap.bottom), g(gap.right - keep), g(gap.top))
     else:
-        box = db.Box(gap.left, gap.bottom, gap.right, gap.top - keep)
+        box = db.Box(g(gap.left), g(gap.bottom), g(gap.right), g(gap.top - keep))
     c.shapes(li).insert(box)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
@@ -71,6 +77,11 @@ def swap_labels(gds: Path, cell: str, out: Path, a: str, b: str, layer: str = "M
 
 
 def remove_via(gds: Path, cell: str, out: Path, x: float, y: float, layer: str = "Via1") -> None:
+    """Delete the one via (or Cont, with layer="Cont") at (x, y)."""
+    _remove_cut(gds, cell, out, x, y, layer)
+
+
+def _remove_cut(gds: Path, cell: str, out: Path, x: float, y: float, layer: str) -> None:
     """Delete the one via at (x, y): a cut node (the wire on either side stays)."""
     ly = db.Layout()
     ly.read(str(gds))

@@ -54,6 +54,7 @@ class RowCell:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.pins: list[Pin] = []
+        self.gate_contacts: list[tuple[float, float]] = []   # each the only Cont of its gate
 
     # -- primitive shapes ------------------------------------------------------
     def li(self, layer: str) -> int:
@@ -81,6 +82,7 @@ class RowCell:
         p = POLY_PAD / 2
         self.rect("GatPoly", xc - p, yc - p, xc + p, yc + p)
         self.cont(xc, yc)
+        self.gate_contacts.append((snap(xc), snap(yc)))
         m = self.rowt.pin_width / 2
         self.rect("Metal1", xc - m, yc - m, xc + m, yc + m)
 

@@ -87,8 +87,8 @@ def drc_layout(gds_paths: dict[str, Path], out: Path) -> dict[str, tuple[float, 
     for name, path in gds_paths.items():
         src = db.Layout()
         src.read(str(path))
-        c = ly.create_cell(name)
-        c.copy_tree(src.cell(name))
+        c = ly.create_cell(name)          # the key names the block (damaged copies get their own)
+        c.copy_tree(src.top_cell())
         w = c.bbox_per_layer(ly.layer(189, 4)).width()
         h = c.bbox_per_layer(ly.layer(189, 4)).height()
         row = [kit] + [c] * ARRAY_COPIES + [kit]
@@ -132,18 +132,18 @@ def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc") -> DrcRes
             cat = db_.category_by_id(item.category_id()).name()
             y = None
             for v in item.each_value():
-                for getter in ("box", "polygon", "edge_pair", "edge"):
-                    try:
-                        g = getattr(v, getter)()
-                    except Exception:
-                        g = None
-                    if g is not None:
-                        y = g.bbox().center().y
+                for test, getter in (("is_box", "box"), ("is_polygon", "polygon"),
+                                     ("is_edge_pair", "edge_pair"), ("is_edge", "edge")):
+                    if getattr(v, test)():
+                        y = getattr(v, getter)().bbox().center().y
                         break
                 if y is not None:
                     break
-            where = next((n for n, (y0, y1) in blocks.items() if y is not None and y0 - 3 <= y <= y1 + 3),
-                         "?")
+            # deep-mode items sit in the cell where the fault is (cell coordinates);
+            # items in the top cell (abutment faults) are placed by their y
+            in_cell = db_.cell_by_id(item.cell_id()).name().split("$")[0].split(":")[0]
+            where = in_cell if in_cell in blocks else next(
+                (n for n, (y0, y1) in blocks.items() if y is not None and y0 - 3 <= y <= y1 + 3), "?")
             key = f"{where}:{cat}"
             by_block[key] = by_block.get(key, 0) + 1
     return DrcResult(sum(by_rule.values()), by_rule, by_block, run_dir)

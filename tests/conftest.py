@@ -11,8 +11,15 @@ from flintmux.library import CELLS
 SUMMARY: dict[tuple[str, str], str] = {}
 
 
+DAMAGE: dict[tuple[str, str], str] = {}
+
+
 def record(cell: str, step: str, verdict: str) -> None:
     SUMMARY[(cell, step)] = verdict
+
+
+def record_damage(cell: str, damage: str, caught_by: str) -> None:
+    DAMAGE[(cell, damage.split()[0])] = caught_by
 
 
 @pytest.fixture(scope="session")
@@ -30,6 +37,13 @@ def drc(gds):
 
 
 def pytest_terminal_summary(terminalreporter):
+    if DAMAGE:
+        kinds = sorted({d for _, d in DAMAGE})
+        tr = terminalreporter
+        tr.section("damaged copies: which check caught which damage")
+        tr.write_line(f"{'cell':26s}" + "".join(f"{k:>12s}" for k in kinds))
+        for c in sorted({c for c, _ in DAMAGE}):
+            tr.write_line(f"{c:26s}" + "".join(f"{DAMAGE.get((c, k), '-'):>12s}" for k in kinds))
     if not SUMMARY:
         return
     steps = sorted({s for _, s in SUMMARY}, key=["drc", "lvs", "ext", "sim-typ", "sim-slow"].index

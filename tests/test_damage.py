@@ -1,0 +1,71 @@
+"""CI proves its own checks (statement of work; issue 8): damaged copies of
+EVERY cell, made in build/damage/, each caught by the check meant for it.
+
+  spacing  a Metal1 gap closed below M1.b          -> kit DRC (one batched run)
+  contact  the only Cont of a gate removed          -> kit LVS
+  swap     two inputs' labels traded                -> extracted sim vs Verilog
+(LEF pin moved: tests/test_lef.py; Liberty delay halved: tests/test_liberty.py;
+serialiser latch-to-mux cut: tests/test_serialiser_faults.py.)
+A summary table of damage x check is printed at the end of the run.
+"""
+from __future__ import annotations
+
+import pytest
+
+from conftest import record_damage
+from flintmux.build import BUILD
+from flintmux.damage import remove_via, spacing_cut, swap_labels
+from flintmux.errors import FlowError
+from flintmux.funcsim import functional_check
+from flintmux.library import CELLS
+from flintmux.verify import extract, run_drc, run_lvs
+
+NAMES = sorted(CELLS)
+DMG = BUILD / "damage" / "matrix"
+
+
+@pytest.fixture(scope="module")
+def spacing_drc(gds):
+    bad = {}
+    for n in NAMES:
+        out = DMG / "spacing" / f"{n}.gds"
+        spacing_cut(gds[n], n, out)
+        bad[f"{n}_dmg"] = out
+    return run_drc(bad, run_dir=DMG / "spacing" / "drc")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_spacing_cut_caught_by_drc(name, spacing_drc):
+    hits = sum(k for key, k in spacing_drc.by_block.items() if key.startswith(f"{name}_dmg:M1.b"))
+    record_damage(name, "spacing", "DRC M1.b" if hits else "MISSED")
+    assert hits, f"DRC missed the Metal1 spacing cut in {name}: {spacing_drc.by_block}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_gate_contact_removed_caught_by_lvs(name, gds):
+    cell = CELLS[name].draw()
+    x, y = sorted(cell.gate_contacts)[0]
+    out = DMG / "contact" / f"{name}.gds"
+    remove_via(gds[name], name, out, x, y, layer="Cont")
+    res = run_lvs(name, out, CELLS[name].cdl, DMG / "contact" / f"lvs_{name}")
+    record_damage(name, "contact", "LVS" if not res.ok else "MISSED")
+    assert not res.ok, f"LVS passed {name} with the gate contact at ({x}, {y}) removed"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_inputs_swapped_caught_by_sim(name, gds):
+    spec = CELLS[name]
+    a, b = spec.inputs[:2]
+    out = DMG / "swap" / f"{name}.gds"
+    swap_labels(gds[name], name, out, a, b)
+    net = extract(name, out, DMG / "swap" / f"ext_{name}")
+    vectors, warmup = spec.sim_vectors()
+    try:
+        res = functional_check(cell=name, spice_path=net, verilog_path=spec.verilog,
+                               inputs=list(spec.inputs), outputs=list(spec.outputs), corner="typ",
+                               workdir=DMG / "swap" / f"sim_{name}", vectors=vectors, warmup=warmup)
+        caught = not res.ok
+    except FlowError:
+        caught = True
+    record_damage(name, f"swap {a}/{b}", "SIM" if caught else "MISSED")
+    assert caught, f"extracted sim passed {name} with {a} and {b} swapped"
