@@ -2,28 +2,24 @@
 * Library Name: flintmux
 * Cell Name:    flintmux_mux2ti_4
 * View Name:    schematic (hand-written; the LVS reference, never derived from layout)
-* Function:     X = S ? A1 : A0   (tri-state-inverter style, drive 4)
+* Function:     X = S ? A1 : A0   (clocked-inverter style, drive 4)
 ************************************************************************
 .SUBCKT flintmux_mux2ti_4 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
 * select inverter S -> SB
 MN0 SB S VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MP0 SB S VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-* tri-state inverter on A0, enabled while S=0 (own enable inverter S -> e0)
-MN1 e0 S VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP1 e0 S VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN2 n0 e0 VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN3 n A0 n0 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP2 p0 S VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP3 n A0 p0 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-* tri-state inverter on A1, enabled while S=1 (TE_B = SB, own enable inverter SB -> e1)
-MN4 e1 SB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP4 e1 SB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN5 n1 e1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN6 n A1 n1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP5 p1 SB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP6 n A1 p1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+* clocked inverter on A0, on while S=0: PMOS stack VDD-S-A0-n, NMOS stack VSS-SB-A0-n
+MP1 p0 S VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP2 n A0 p0 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MN1 n0 SB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MN2 n A0 n0 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+* clocked inverter on A1, on while S=1: PMOS stack VDD-SB-A1-n, NMOS stack VSS-S-A1-n
+MP3 p1 SB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP4 n A1 p1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MN3 n1 S VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MN4 n A1 n1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 * output inverter n -> X, 4 finger(s)
-MN7 X n VSS VSS sg13_lv_nmos w=2.56u l=0.13u ng=4 m=1
-MP7 X n VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=4 m=1
+MN5 X n VSS VSS sg13_lv_nmos w=2.56u l=0.13u ng=4 m=1
+MP5 X n VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=4 m=1
 .ENDS

@@ -74,6 +74,22 @@ def m2_tracks(y: dict[str, float]) -> list[float]:
 
 
 # --------------------------------------------------------------- helpers ------
+# Column spacings (centre to centre), all from the rules via draw.py:
+CG = CONT_TO_GATE            # contact column next to a gate (room for a pin bar)
+GG = GATE_TO_GATE            # two stacked gates, uncontacted diffusion between
+GG_PAD = snap(max(POLY_PAD + R["Gat.b"], _row().pin_width + R["M1.b"]))   # stacked, both padded
+CG_BAR = snap(_row().pin_width + R["M1.b"])   # a 0.26 via bar on a column next to a gate bar
+
+
+def _place_columns(xc0: float, gaps: list[float], flip: bool) -> list[float]:
+    """Column centres from the first (leftmost) one; ``flip`` mirrors the order."""
+    offs = [0.0]
+    for g in gaps:
+        offs.append(offs[-1] + g)
+    w = offs[-1]
+    return [snap(xc0 + (w - o if flip else o)) for o in offs]
+
+
 def _contacts(c: RowCell, xs, y):
     cc = R["Cnt.c"]
     top = min(y["p1"] - cc, y["strap0"] - R["Cnt.f"])
@@ -88,13 +104,29 @@ def _to_rails(c: RowCell, x: float, nc, pc) -> None:
     c.rect("Metal1", x - m, pc[x][0] - e, x + m, c.height)
 
 
-def _out_bar(c: RowCell, x: float, nc, pc, right: bool = True) -> Box:
-    """Full-height output bar over a drain column, widened away from the gate side."""
-    m, e, w = R["M1.a"] / 2, R["M1.c1"], c.rowt.pin_width
-    x0, x1 = (x - m, x - m + w) if right else (x + m - w, x + m)
+def _m1_span(c: RowCell) -> tuple[float, float]:
     r = c.rowt
-    box = (x0, min(nc[x][0] - e, snap(r.rail_width / 2 + R["M1.b"])), x1,
-           max(pc[x][1] + e, snap(r.height - r.rail_width / 2 - R["M1.b"])))
+    return snap(r.rail_width / 2 + R["M1.b"]), snap(r.height - r.rail_width / 2 - R["M1.b"])
+
+
+def _out_bar(c: RowCell, x: float, nc, pc, side: int = 1) -> Box:
+    """Full-height output bar over a drain column, widened to the pin width on
+    ``side`` (+1 right, -1 left, 0 centred) away from any gate bar."""
+    m, w = R["M1.a"] / 2, c.rowt.pin_width
+    x0 = {1: x - m, -1: x + m - w, 0: x - w / 2}[side]
+    lo, hi = _m1_span(c)
+    box = (x0, lo, x0 + w, hi)
+    c.rect("Metal1", *box)
+    return tuple(snap(v) for v in box)
+
+
+def _out_column(c: RowCell, x: float, y) -> Box:
+    """Drain column joined over its full height, via-able (pin width, centred)
+    only in the lower band, where neighbouring gates carry no bars."""
+    m, h = R["M1.a"] / 2, c.rowt.pin_width / 2
+    lo, hi = _m1_span(c)
+    c.rect("Metal1", x - m, lo, x + m, hi)
+    box = (x - h, lo, x + h, y["ya"] + h)
     c.rect("Metal1", *box)
     return tuple(snap(v) for v in box)
 
@@ -103,9 +135,9 @@ def _in_bar(c: RowCell, g: float, y, band: str = "up") -> Box:
     """Input bar at a gate: "up" from track B over the PMOS strip, "down" from
     track A over the NMOS strip, "full" both (only where no track-A metal)."""
     h = c.rowt.pin_width / 2
-    m1_bot = snap(c.rowt.rail_width / 2 + R["M1.b"])
-    y0 = {"up": y["yb"] - h, "down": m1_bot, "full": m1_bot}[band]
-    y1 = {"up": y["m1_top"], "down": y["ya"] + h, "full": y["m1_top"]}[band]
+    lo, hi = _m1_span(c)
+    y0 = {"up": y["yb"] - h, "down": lo, "full": lo}[band]
+    y1 = {"up": hi, "down": y["ya"] + h, "full": hi}[band]
     box = (g - h, y0, g + h, y1)
     c.rect("Metal1", *box)
     return tuple(snap(v) for v in box)
@@ -115,85 +147,111 @@ def _gate(c: RowCell, g: float, y0: float, y1: float) -> None:
     c.rect("GatPoly", g - R["Gat.a"] / 2, y0, g + R["Gat.a"] / 2, y1)
 
 
-def _strips(c: RowCell, xa0: float, xa1: float, y) -> None:
-    c.rect("Activ", xa0, y["n0"], xa1, y["n1"])
-    c.rect("Activ", xa0, y["p0"], xa1, y["p1"])
+def _strips(c: RowCell, xs: list[float], y) -> None:
+    x0, x1 = min(xs) - END_EXT, max(xs) + END_EXT
+    c.rect("Activ", x0, y["n0"], x1, y["n1"])
+    c.rect("Activ", x0, y["p0"], x1, y["p1"])
+
+
+def _split_gate(c: RowCell, g: float, y) -> None:
+    """A gate whose PMOS and NMOS halves are different nets (pads on B and A)."""
+    ext = R["Gat.c"]
+    _gate(c, g, y["n0"] - ext, y["ya"])
+    _gate(c, g, y["yb"], y["p1"] + ext)
+    c.poly_contact(g, y["ya"])
+    c.poly_contact(g, y["yb"])
+
+
+def _full_gate(c: RowCell, g: float, y, strap: bool = False) -> None:
+    ext = R["Gat.c"]
+    _gate(c, g, y["n0"] - ext, y["strap1"] if strap else y["p1"] + ext)
 
 
 # --------------------------------------------------------------- blocks -------
-def inv(c: RowCell, x: float, y, *, nf: int = 1, out_right: bool = True) -> Block:
-    """Inverter with nf fingers: rail | A | Y | A | rail ... ; x = left Activ edge."""
+@dataclass
+class Placed(Block):
+    ends: tuple[str, str] = ("S", "S")     # end column kinds, left to right: R rail, S signal
+    first: float = 0.0                      # leftmost column centre
+    last: float = 0.0                       # rightmost column centre
+
+
+SHARE_OUT = {"cinv"}      # blocks whose output column may be shared with a neighbour's
+
+
+def _placed(kind, xs, ends, pins, flip) -> Placed:
+    e = tuple(reversed(ends)) if flip else tuple(ends)
+    lo, hi = min(xs), max(xs)
+    return Placed(kind, snap(lo - END_EXT), snap(hi + END_EXT), pins, e, lo, hi)
+
+
+def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False) -> Placed:
+    """Inverter, nf fingers: rail | A | Y | A | rail ... (natural order).
+
+    The input is one full-height bar (gates joined by the top poly strap); each
+    output column carries a full-height bar widened away from the input bar.
+    """
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
-    seq = "c" + "gc" * nf
-    xs = RowCell.columns(seq, x + END_EXT)
-    _strips(c, x, xs[-1] + END_EXT, y)
+    xs = _place_columns(xc0, [CG] * (2 * nf), flip)
     gates, conts = xs[1::2], xs[0::2]
-    ext = R["Gat.c"]
+    _strips(c, xs, y)
     for g in gates:
-        _gate(c, g, y["n0"] - ext, y["strap1"] if nf > 1 else y["p1"] + ext)
+        _full_gate(c, g, y, strap=nf > 1)
     if nf > 1:
-        c.rect("GatPoly", gates[0] - R["Gat.a"] / 2, y["strap0"], gates[-1] + R["Gat.a"] / 2, y["strap1"])
+        g0, g1 = min(gates), max(gates)
+        c.rect("GatPoly", g0 - R["Gat.a"] / 2, y["strap0"], g1 + R["Gat.a"] / 2, y["strap1"])
     nc, pc = _contacts(c, conts, y)
-    outs = conts[1::2]
     for i, xc in enumerate(conts):
         if i % 2 == 0:
             _to_rails(c, xc, nc, pc)
-    bars = [_out_bar(c, xc, nc, pc, right=(out_right or nf > 1 or True)) for xc in outs]
-    if nf > 1:   # join the outputs on Metal1 across the mid gap is blocked by A bars: use M2 (router)
-        pass
     pad_g = gates[0]
     c.poly_contact(pad_g, y["yb"])
     pins = {"A": _in_bar(c, pad_g, y, "full")}
-    for i, b in enumerate(bars):
-        pins["Y" if i == 0 else f"Y{i}"] = b
-    return Block("inv", x, xs[-1] + END_EXT, pins)
+    outs = conts[1::2]
+    for i, xc in enumerate(outs):
+        side = (1 if xc > pad_g else -1) if nf == 1 else 0
+        if nf > 1:        # between two gates, only A's own gate carries a bar
+            side = 1 if xc > pad_g else -1
+        pins["Y" if i == 0 else f"Y{i}"] = _out_bar(c, xc, nc, pc, side)
+    ends = ("R", "R") if nf % 2 == 0 else ("R", "S")
+    return _placed("inv", xs, ends, pins, flip)
 
 
-def tinv(c: RowCell, x: float, y) -> Block:
-    """Clocked inverter with its enable inverter (see generators/tinv.py for the plan)."""
-    xs = RowCell.columns("cgcggc", x + END_EXT)
-    c1, g1, c2, g2, g3, c3 = xs
-    _strips(c, x, c3 + END_EXT, y)
-    ext = R["Gat.c"]
-    _gate(c, g1, y["n0"] - ext, y["strap1"])
-    _gate(c, g2, y["n0"] - ext, y["ya"])
-    _gate(c, g2, y["p0"] - ext, y["strap1"])
-    c.rect("GatPoly", g1 - R["Gat.a"] / 2, y["strap0"], g2 + R["Gat.a"] / 2, y["strap1"])
-    _gate(c, g3, y["n0"] - ext, y["p1"] + ext)
-    c.poly_contact(g1, y["yb"])
-    c.poly_contact(g2, y["ya"])
-    c.poly_contact(g3, y["yb"])
-    nc, pc = _contacts(c, (c1, c2, c3), y)
-    m, e, h = R["M1.a"] / 2, R["M1.c1"], c.rowt.pin_width / 2
-    c.rect("Metal1", c1 - m, nc[c1][0] - e, c1 + m, pc[c1][1] + e)
-    c.rect("Metal1", c1 - m, y["ya"] - h, g2 + h, y["ya"] + h)
-    _to_rails(c, c2, nc, pc)
-    pins = {"TE_B": _in_bar(c, g1, y), "A": _in_bar(c, g3, y), "Y": _out_bar(c, c3, nc, pc)}
-    return Block("tinv", x, c3 + END_EXT, pins)
+def cinv(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
+    """Clocked inverter: rail | EN/ENB | A | Y (natural order).
+
+    PMOS stack VDD-ENB-A-Y, NMOS stack VSS-EN-A-Y: Y = !A while EN=1 (ENB=0),
+    high impedance while EN=0. EN and ENB are separate pins (split gate), so a
+    cell shares its clock and clock complement among all its clocked stages.
+    """
+    xs = _place_columns(xc0, [CG, GG_PAD, CG], flip)
+    r, ge, ga, yo = xs
+    _strips(c, xs, y)
+    _split_gate(c, ge, y)
+    _full_gate(c, ga, y)
+    c.poly_contact(ga, y["yb"])
+    nc, pc = _contacts(c, (r, yo), y)
+    _to_rails(c, r, nc, pc)
+    pins = {"EN": _in_bar(c, ge, y, "down"), "ENB": _in_bar(c, ge, y, "up"),
+            "A": _in_bar(c, ga, y, "up"), "Y": _out_column(c, yo, y)}
+    return _placed("cinv", xs, ("R", "S"), pins, flip)
 
 
-def tgmux(c: RowCell, x: float, y) -> Block:
+def tgmux(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
     """Input inverters and a transmission-gate pair on one diffusion:
 
         rail | A0 | a0b | g1 | n | g2 | a1b | A1 | rail
         g1: PMOS gate S, NMOS gate SB (passes a0b while S=0)
         g2: PMOS gate SB, NMOS gate S (passes a1b while S=1)
-
-    Split gates take their halves from pads on tracks B (up) and A (down).
     """
-    xs = RowCell.columns("cgcgcgcgc", x + END_EXT)
+    xs = _place_columns(xc0, [CG, CG, CG, CG_BAR, CG_BAR, CG, CG, CG], flip)
     r0, ga0, a0b, g1, n, g2, a1b, ga1, r1 = xs
-    _strips(c, x, r1 + END_EXT, y)
-    ext = R["Gat.c"]
+    _strips(c, xs, y)
     for g in (ga0, ga1):
-        _gate(c, g, y["n0"] - ext, y["p1"] + ext)
+        _full_gate(c, g, y)
         c.poly_contact(g, y["yb"])
     for g in (g1, g2):
-        _gate(c, g, y["n0"] - ext, y["ya"])
-        _gate(c, g, y["yb"], y["p1"] + ext)
-        c.poly_contact(g, y["ya"])
-        c.poly_contact(g, y["yb"])
+        _split_gate(c, g, y)
     nc, pc = _contacts(c, xs[0::2], y)
     for xr in (r0, r1):
         _to_rails(c, xr, nc, pc)
@@ -203,51 +261,60 @@ def tgmux(c: RowCell, x: float, y) -> Block:
     pins = {"A0": _in_bar(c, ga0, y, "full"), "A1": _in_bar(c, ga1, y, "full"),
             "S1": _in_bar(c, g1, y, "up"), "SB1": _in_bar(c, g1, y, "down"),
             "SB2": _in_bar(c, g2, y, "up"), "S2": _in_bar(c, g2, y, "down"),
-            "Y": _out_bar(c, n, nc, pc)}
-    return Block("tgmux", x, r1 + END_EXT, pins)
+            "Y": _out_bar(c, n, nc, pc, 0)}
+    return _placed("tgmux", xs, ("R", "R"), pins, flip)
 
 
-def block_width(kind: str, **kw) -> float:
-    seq = {"inv": "c" + "gc" * kw.get("nf", 1), "tinv": "cgcggc", "tgmux": "cgcgcgcgc"}[kind]
-    return RowCell.strip_span(seq)
+BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux}
 
 
 # --------------------------------------------------------------- composition --
-BLOCKS = {"inv": inv, "tinv": tinv, "tgmux": tgmux}
-
-
-def compose(name: str, stages: list[tuple[str, dict, dict]], *, wn: float, wp: float,
+def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
             pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = ()) -> RowCell:
     """Place stages left to right and join their nets on Metal2.
 
-    stages: (block kind, block params, {block pin: net}).
-    pins:   top-level pin -> (stage index as str, block pin) whose Metal1 bar carries the label.
-    Nets with one bar need no Metal2. Each multi-bar net gets the lowest Metal2
-    track free over its x-span (left-edge channel assignment).
+    stages: (block kind, block params, {block pin: net}); params may hold
+    ``flip``. Two neighbouring rail columns are shared (one diffusion); any
+    other neighbours are a diffusion gap apart.
+    pins: top-level pin -> (stage index as str, block pin) whose Metal1 bar carries the label.
     """
     r = _row()
     y = plan(wn, wp)
-    gap = R["Act.b"]
-    span = sum(block_width(k, **p) for k, p, _ in stages) + gap * (len(stages) - 1)
-    margin = R["pSD.c"]
-    sites = math.ceil((span + 2 * margin) / r.site_width - 1e-9)
+    # spacing between blocks: Activ space, and Metal1 space between widened bars
+    gap = snap(max(R["Act.b"], R["M1.b"] + 2 * (r.pin_width - R["M1.a"] / 2 - END_EXT)))
+
+    def shares(p: Placed, pconn: dict, b: Placed, bconn: dict) -> bool:
+        if p.ends[1] == "R" and b.ends[0] == "R":
+            return True
+        return (p.ends[1] == "S" and b.ends[0] == "S" and p.kind in SHARE_OUT and b.kind in SHARE_OUT
+                and pconn.get("Y") is not None and pconn.get("Y") == bconn.get("Y"))
+
+    def layout(cell: RowCell, x_first: float) -> list[Placed]:
+        out: list[Placed] = []
+        xc = x_first
+        for i, (kind, params, conn) in enumerate(stages):
+            if out:
+                p = out[-1]
+                trial = BLOCKS[kind](RowCell("probe", 1), 0.0, y, **params)
+                xc = p.last if shares(p, stages[i - 1][2], trial, conn) else snap(p.last + 2 * END_EXT + gap)
+            out.append(BLOCKS[kind](cell, xc, y, **params))
+        return out
+
+    dry = layout(RowCell("probe", 1), 0.0)
+    span = dry[-1].last - dry[0].first + 2 * END_EXT
+    sites = math.ceil((span + 2 * R["pSD.c"]) / r.site_width - 1e-9)
     c = RowCell(name, sites)
     c.frame()
-    x = snap((c.width - span) / 2)
-    blocks: list[Block] = []
-    for kind, params, _ in stages:
-        b = BLOCKS[kind](c, x, y, **params)
-        blocks.append(b)
-        x = snap(b.x1 + gap)
+    blocks = layout(c, snap((c.width - span) / 2 + END_EXT))
     c.pmos_implant(y["p0"])
-    # nets -> bars
     nets: dict[str, list[Box]] = {}
     for b, (_, _, conn) in zip(blocks, stages):
         for bp, net in conn.items():
             keys = [k for k in b.pins if k == bp or (bp == "Y" and k.startswith("Y"))]
             if not keys:
                 raise ValueError(f"{name}: block {b.kind} has no pin {bp}")
-            nets.setdefault(net, []).extend(b.pins[k] for k in keys)
+            lst = nets.setdefault(net, [])
+            lst.extend(b.pins[k] for k in keys if b.pins[k] not in lst)
     tracks = m2_tracks(y)
     route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]))
     for pin, (idx, bp) in pins.items():
