@@ -1,0 +1,191 @@
+"""One-page datasheet per cell, generated from the cell's own views:
+
+function and pins from the CellSpec, size from the LEF, every timing and
+power figure from our Liberty (typ and slow), the comparison from the kit's
+Liberty and LEF at the same slew and load. Nothing here is typed by hand, so a
+datasheet can never disagree with the Liberty it describes.
+
+    python -m flintmux.datasheet [CELL ...]   # writes cells/<name>/datasheet.md
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import re
+import sys
+from pathlib import Path
+
+from . import libread as L
+from .errors import FlowError
+from .library import CELLS_DIR, CellSpec, select
+from .template import load as load_template
+from .tech import kit_file
+
+SLEW_NS = 0.05      # datasheet point: 50 ps input slew (20-80 %) ...
+LOAD_PF = 0.010     # ... and 10 fF load, the kit comparison point of FLOW_NOTES
+CORNERS = (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))
+# our pin -> kit pin, per kit family
+KIT_PINS = {"einvn": {"Y": "Z"}, "ebufn": {"Y": "Z"}, "mux2": {}, "dlhq": {}}
+
+
+def lib_path(name: str, corner: str) -> Path:
+    return CELLS_DIR / name / f"{name}_{corner}.lib"
+
+
+def kit_lib(corner: str) -> L.Group:
+    return L.load(kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"))
+
+
+def lef_size(lef: Path, macro: str) -> tuple[float, float]:
+    from .template import lef_macro_size
+    return lef_macro_size(lef, macro)
+
+
+def _ps(v: float | None) -> str:
+    return "-" if v is None else f"{v * 1000:.1f}"
+
+
+def _fmt_fn(spec: CellSpec) -> list[str]:
+    rows = []
+    if spec.sequential:
+        q = spec.sequential
+        rows.append(f"| {q['clock']} | {spec.outputs[0]} |")
+        rows.append("|---|---|")
+        rows.append(f"| 1 | {q['rise']} as sampled at the {q['clock']} rising edge (latch holds) |")
+        rows.append(f"| 0 | {q['fall']} as sampled at the {q['clock']} falling edge (latch holds) |")
+        return rows
+    ins = list(spec.inputs)
+    rows.append("| " + " | ".join(ins + list(spec.outputs)) + " |")
+    rows.append("|" + "---|" * (len(ins) + len(spec.outputs)))
+    for vals in itertools.product((0, 1), repeat=len(ins)):
+        env = dict(zip(ins, vals))
+        outs = []
+        for o in spec.outputs:
+            tri = spec.three_state.get(o)
+            if tri and _eval(tri, env):
+                outs.append("Z")
+            else:
+                outs.append(str(int(_eval(spec.function[o], env))))
+        rows.append("| " + " | ".join(str(v) for v in vals) + " | " + " | ".join(outs) + " |")
+    return rows
+
+
+def _eval(expr: str, env: dict[str, int]) -> bool:
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    py = re.sub(r"\b([A-Z_][A-Z0-9_]*)\b", lambda m: str(env[m.group(1)]) if m.group(1) in env else m.group(1), py)
+    return bool(eval(py, {"__builtins__": {}}))
+
+
+def _arcs(lib: L.Group, name: str) -> list[tuple[str, str, str]]:
+    seen, out = set(), []
+    for o, r, tt, _ in L.arcs(lib, name):
+        if tt in ("setup_rising", "setup_falling", "hold_rising", "hold_falling"):
+            continue
+        key = (o, r, tt)
+        if key not in seen:
+            seen.add(key)
+            out.append(key)
+    return out
+
+
+def render(spec: CellSpec) -> str:
+    name = spec.name
+    libs = {c: L.load(lib_path(name, full)) for c, full in CORNERS}
+    w, h = lef_size(spec.folder / f"{name}.lef", name)
+    t = load_template()
+    lines = [f"# {name}", ""]
+    desc = re.sub(r"^Draw an? ", "A ", (spec.make.__doc__ or "").strip().splitlines()[0])
+    lines += [f"{desc}", ""]
+    lines += ["## Function", ""] + _fmt_fn(spec) + [""]
+    lines += ["## Pins", "", "| pin | direction | capacitance fF (typ / slow) |", "|---|---|---|"]
+    for p in spec.inputs:
+        caps = [L.pin_cap(libs[c], name, p) for c, _ in CORNERS]
+        lines.append(f"| {p} | input | " + " / ".join("-" if v is None else f"{v * 1000:.2f}" for v in caps) + " |")
+    for p in spec.outputs:
+        kind = "output, tri-state" if p in spec.three_state else "output"
+        lines.append(f"| {p} | {kind} | - |")
+    lines += ["| VDD, VSS | supply (Metal1 rails, abutting) | - |", ""]
+    site = float(t["row"]["site_width"])
+    lines += ["## Physical", "",
+              f"- Size {w:.2f} x {h:.2f} um = {w * h:.2f} um2 ({round(w / site)} CoreSites), "
+              f"row cell on {t['row']['site_name']}, taps in the rails.",
+              f"- Generator: {spec.generator} (`{spec.make.__module__}.{spec.make.__name__}`). "
+              f"Why not PDKMaster/c4m-flexcell: {spec.why}.",
+              "- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, "
+              "kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog "
+              "model at typ and slow, Liberty and LEF equal to regenerated.", ""]
+    lines += [f"## Timing ({SLEW_NS * 1000:.0f} ps input slew 20-80 %, {LOAD_PF * 1000:.0f} fF load; "
+              "from the Liberty, post-layout)", "",
+              "| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |",
+              "|---|---|---|---|---|"]
+    for o, r, tt in _arcs(libs["typ"], name):
+        d = {c: (L.delay(libs[c], name, o, r, "cell_rise", SLEW_NS, LOAD_PF, tt),
+                 L.delay(libs[c], name, o, r, "cell_fall", SLEW_NS, LOAD_PF, tt)) for c, _ in CORNERS}
+        tr = (L.delay(libs["typ"], name, o, r, "rise_transition", SLEW_NS, LOAD_PF, tt),
+              L.delay(libs["typ"], name, o, r, "fall_transition", SLEW_NS, LOAD_PF, tt))
+        lines.append(f"| {r} -> {o} | {tt} | {_ps(d['typ'][0])} / {_ps(d['typ'][1])} | "
+                     f"{_ps(tr[0])} / {_ps(tr[1])} | {_ps(d['slow'][0])} / {_ps(d['slow'][1])} |")
+    lines.append("")
+    leak = {c: float(L.cell(libs[c], name).attrs.get("cell_leakage_power", "nan")) for c, _ in CORNERS}
+    lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
+              f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
+    lines += _kit_section(spec, libs["typ"], w * h)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:
+    if not spec.kit_peer:
+        return []
+    kit = kit_lib("typ_1p20V_25C")
+    name = spec.name
+    out = ["## Against the kit (typ, same slew and load; kit figures from its Liberty)", "",
+           "| cell | area um2 | arc | rise / fall ps | input cap fF |", "|---|---|---|---|---|"]
+    ours = _arcs(lib, name)
+    first = next(((o, r, tt) for o, r, tt in ours if tt == "combinational"), ours[0] if ours else None)
+    if first:
+        o, r, tt = first
+        out.append(f"| {name} | {area:.2f} | {r} -> {o} | "
+                   f"{_ps(L.delay(lib, name, o, r, 'cell_rise', SLEW_NS, LOAD_PF, tt))} / "
+                   f"{_ps(L.delay(lib, name, o, r, 'cell_fall', SLEW_NS, LOAD_PF, tt))} | "
+                   f"{(L.pin_cap(lib, name, r) or 0) * 1000:.2f} |")
+    for peer in spec.kit_peer:
+        kc = L.cell(kit, peer)
+        fam = re.sub(r"^sg13g2_|_\d+$", "", peer)
+        pmap = KIT_PINS.get(fam, {})
+        if first and not spec.sequential:
+            o, r, tt = first
+            ko, kr = pmap.get(o, o), pmap.get(r, r)
+            dr = L.delay(kit, peer, ko, kr, "cell_rise", SLEW_NS, LOAD_PF, tt)
+            df = L.delay(kit, peer, ko, kr, "cell_fall", SLEW_NS, LOAD_PF, tt)
+            cap = L.pin_cap(kit, peer, kr)
+            out.append(f"| {peer} | {float(kc.attrs['area']):.2f} | {kr} -> {ko} | {_ps(dr)} / {_ps(df)} | "
+                       f"{'-' if cap is None else f'{cap * 1000:.2f}'} |")
+        else:
+            out.append(f"| {peer} | {float(kc.attrs['area']):.2f} | (building block of the kit "
+                       f"serialiser; see reports/thesis_detff.md) | - | - |")
+    out.append("")
+    return out
+
+
+def write(spec: CellSpec) -> Path:
+    path = spec.folder / "datasheet.md"
+    path.write_text(render(spec))
+    return path
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m flintmux.datasheet", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        for spec in select(a.cells):
+            p = write(spec)
+            print(f"[sheet] {spec.name:24s} {p.relative_to(CELLS_DIR.parent)}")
+    except (FlowError, ValueError) as exc:
+        print(f"flintmux: error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

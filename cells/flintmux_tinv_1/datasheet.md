@@ -1,0 +1,46 @@
+# flintmux_tinv_1
+
+A tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
+
+## Function
+
+| A | TE_B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | Z |
+| 1 | 0 | 0 |
+| 1 | 1 | Z |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 4.20 / 4.04 |
+| TE_B | input | 5.83 / 5.60 |
+| Y | output, tri-state | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 2.88 x 3.78 um = 10.89 um2 (6 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.tinv.tinv`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> Y | combinational | 120.4 / 89.4 | 123.1 / 79.3 | 180.9 / 136.3 |
+| TE_B -> Y | three_state_enable | 115.6 / 114.6 | 123.0 / 78.3 | 171.9 / 177.1 |
+| TE_B -> Y | three_state_disable | 51.4 / 24.0 | 27.8 / 48.6 | 73.8 / 34.6 |
+
+## Power
+
+- Leakage (mean over input states): 83.9 pW typ, 401.3 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load; kit figures from its Liberty)
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_tinv_1 | 10.89 | A -> Y | 120.4 / 89.4 | 4.20 |
+| sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |
