@@ -1,0 +1,25 @@
+************************************************************************
+* Library Name: flintmux
+* Cell Name:    flintmux_tbuf_16
+* View Name:    schematic (hand-written; the LVS reference, never derived from layout)
+* Function:     Y = A when TE_B = 0; Y = Z when TE_B = 1
+* Drive:        x16 of flintmux_tinv_1 (0.64/0.90 um). Output stage: data
+*               devices at the rails, 20 fingers (16.60/23.40 um); enable devices
+*               at Y, 9 fingers (7.47/10.53 um); one stack node per strip
+*               (nm, pm). About the series resistance of a 10.24/14.40 um stack of
+*               equal halves, with fewer enable fingers (less Y capacitance in Z).
+************************************************************************
+.SUBCKT flintmux_tbuf_16 A TE_B Y VDD VSS
+*.PININFO A:I TE_B:I Y:O VDD:B VSS:B
+* enable inverter TE_B -> TE (2 fingers)
+MN0 TE TE_B VSS VSS sg13_lv_nmos w=1.66u l=0.13u ng=2 m=1
+MP0 TE TE_B VDD VDD sg13_lv_pmos w=2.34u l=0.13u ng=2 m=1
+* pre-inverter A -> AB (6 fingers)
+MN3 AB A VSS VSS sg13_lv_nmos w=4.98u l=0.13u ng=6 m=1
+MP3 AB A VDD VDD sg13_lv_pmos w=7.02u l=0.13u ng=6 m=1
+* output stage
+MN1 nm AB VSS VSS sg13_lv_nmos w=16.60u l=0.13u ng=20 m=1
+MN2 Y TE nm VSS sg13_lv_nmos w=7.47u l=0.13u ng=9 m=1
+MP1 pm AB VDD VDD sg13_lv_pmos w=23.40u l=0.13u ng=20 m=1
+MP2 Y TE_B pm VDD sg13_lv_pmos w=10.53u l=0.13u ng=9 m=1
+.ENDS
