@@ -68,11 +68,16 @@ class RowCell:
         h = R["Cnt.a"] / 2
         self.rect("Cont", xc - h, yc - h, xc + h, yc + h)
 
-    def cont_column(self, xc: float, y0: float, y1: float) -> tuple[float, float]:
-        """Contacts centred on xc filling [y0, y1] (contact edges); returns their extent."""
+    def cont_column(self, xc: float, y0: float, y1: float, anchor: str = "centre") -> tuple[float, float]:
+        """Contacts on xc filling [y0, y1] (contact edges); returns their extent.
+
+        anchor "low"/"high" starts the pitch at y0/y1, so two strips that share a
+        column and an edge get identical contacts (no overlapping cuts).
+        """
         n = max(1, int(math.floor((y1 - y0 - R["Cnt.a"]) / CONT_PITCH + 1e-9)) + 1)
         span = (n - 1) * CONT_PITCH + R["Cnt.a"]
-        ys = snap((y0 + y1 - span) / 2 + R["Cnt.a"] / 2)
+        start = {"centre": (y0 + y1 - span) / 2, "low": y0, "high": y1 - span}[anchor]
+        ys = snap(start + R["Cnt.a"] / 2)
         for i in range(n):
             self.cont(xc, ys + i * CONT_PITCH)
         return snap(ys - R["Cnt.a"] / 2), snap(ys + (n - 1) * CONT_PITCH + R["Cnt.a"] / 2)

@@ -20,6 +20,6 @@ MP4 n A1 p1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 MN3 n1 S VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MN4 n A1 n1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 * output inverter n -> X, 2 finger(s)
-MN5 X n VSS VSS sg13_lv_nmos w=1.28u l=0.13u ng=2 m=1
-MP5 X n VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=2 m=1
+MN5 X n VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MP5 X n VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 .ENDS

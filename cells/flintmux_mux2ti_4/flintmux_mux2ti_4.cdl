@@ -20,6 +20,6 @@ MP4 n A1 p1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 MN3 n1 S VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MN4 n A1 n1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 * output inverter n -> X, 4 finger(s)
-MN5 X n VSS VSS sg13_lv_nmos w=2.56u l=0.13u ng=4 m=1
-MP5 X n VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=4 m=1
+MN5 X n VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
+MP5 X n VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
 .ENDS

@@ -10,8 +10,8 @@
 .SUBCKT flintmux_sermux_2 CK D0 D1 Y VDD VSS
 *.PININFO CK:I D0:I D1:I Y:O VDD:B VSS:B
 * clock complement CK -> CKB, two fingers
-MN0 CKB CK VSS VSS sg13_lv_nmos w=1.28u l=0.13u ng=2 m=1
-MP0 CKB CK VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2 m=1
+MN0 CKB CK VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MP0 CKB CK VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 * latch 0 input: CINV(D0, EN=CKB, ENB=CK) -> l0, open while CK=0
 MP1 p1 CK VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 MP2 l0 D0 p1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
@@ -36,8 +36,8 @@ MP9 yn l1b p4 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 MN8 n4 CKB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MN9 yn l1b n4 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 * output inverter yn -> Y, 2 finger(s)
-MN10 Y yn VSS VSS sg13_lv_nmos w=1.28u l=0.13u ng=2 m=1
-MP10 Y yn VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=2 m=1
+MN10 Y yn VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MP10 Y yn VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 * latch 1 keeper: CINV(l1b, EN=CKB, ENB=CK) -> l1, on while CK=0
 MP11 p5 CK VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 MP12 l1 l1b p5 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1

@@ -93,8 +93,9 @@ def _place_columns(xc0: float, gaps: list[float], flip: bool) -> list[float]:
 def _contacts(c: RowCell, xs, y):
     cc = R["Cnt.c"]
     top = min(y["p1"] - cc, y["strap0"] - R["Cnt.f"])
-    nc = {x: c.cont_column(x, y["n0"] + cc, y["n1"] - cc) for x in xs}
-    pc = {x: c.cont_column(x, y["p0"] + cc, top) for x in xs}
+    # anchored at the rail side: blocks sharing a column get the same cuts
+    nc = {x: c.cont_column(x, y["n0"] + cc, y["n1"] - cc, "low") for x in xs}
+    pc = {x: c.cont_column(x, y["p0"] + cc, top, "high") for x in xs}
     return nc, pc
 
 
@@ -173,6 +174,7 @@ class Placed(Block):
     ends: tuple[str, str] = ("S", "S")     # end column kinds, left to right: R rail, S signal
     first: float = 0.0                      # leftmost column centre
     last: float = 0.0                       # rightmost column centre
+    p0: float | None = None                 # PMOS strip bottom if wider than the cell plan
 
 
 SHARE_OUT = {"cinv"}      # blocks whose output column may be shared with a neighbour's
@@ -184,14 +186,41 @@ def _placed(kind, xs, ends, pins, flip) -> Placed:
     return Placed(kind, snap(lo - END_EXT), snap(hi + END_EXT), pins, e, lo, hi)
 
 
-def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False) -> Placed:
+def widen(y: dict[str, float], wn: float | None, wp: float | None) -> dict[str, float]:
+    """The cell plan with wider strips for a block that uses only gate-contact
+    track B (an inverter): strips may grow up to that track's clearances and
+    the NWell edge, never moving the tracks every block shares."""
+    if wn is None and wp is None:
+        return y
+    r = _row()
+    yb, h = y["yb"], r.pin_width / 2
+    n1_max = min(yb - R["Cnt.a"] / 2 - R["Cnt.e"], yb - POLY_PAD / 2 - R["Gat.d"],
+                 yb - h - R["M1.b"] - R["M1.c1"] + R["Cnt.c"], r.nwell_bottom - R["NW.d"])
+    p0_min = max(yb + R["Cnt.a"] / 2 + R["Cnt.e"], yb + POLY_PAD / 2 + R["Gat.d"],
+                 yb + h + R["M1.b"] + R["M1.c1"] - R["Cnt.c"], r.nwell_bottom + R["NW.c"])
+    out = dict(y)
+    if wn is not None:
+        out["n1"] = snap(y["n0"] + wn)
+        if out["n1"] > n1_max + 1e-9:
+            raise ValueError(f"wn={wn} um too wide for an inverter block (max {n1_max - y['n0']:.3f})")
+    if wp is not None:
+        out["p0"] = snap(y["p1"] - wp)
+        if out["p0"] < p0_min - 1e-9:
+            raise ValueError(f"wp={wp} um too wide for an inverter block (max {y['p1'] - p0_min:.3f})")
+    return out
+
+
+def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False,
+        wn: float | None = None, wp: float | None = None) -> Placed:
     """Inverter, nf fingers: rail | A | Y | A | rail ... (natural order).
 
     The input is one full-height bar (gates joined by the top poly strap); each
     output column carries a full-height bar widened away from the input bar.
+    ``wn``/``wp`` widen this block's strips beyond the cell plan (see widen).
     """
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
+    y = widen(y, wn, wp)
     xs = _place_columns(xc0, [CG] * (2 * nf), flip)
     gates, conts = xs[1::2], xs[0::2]
     _strips(c, xs, y)
@@ -214,7 +243,9 @@ def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False) -> Placed
             side = 1 if xc > pad_g else -1
         pins["Y" if i == 0 else f"Y{i}"] = _out_bar(c, xc, nc, pc, side)
     ends = ("R", "R") if nf % 2 == 0 else ("R", "S")
-    return _placed("inv", xs, ends, pins, flip)
+    b = _placed("inv", xs, ends, pins, flip)
+    b.p0 = y["p0"]
+    return b
 
 
 def cinv(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
@@ -306,7 +337,7 @@ def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
     c = RowCell(name, sites)
     c.frame()
     blocks = layout(c, snap((c.width - span) / 2 + END_EXT))
-    c.pmos_implant(y["p0"])
+    c.pmos_implant(min([y["p0"]] + [b.p0 for b in blocks if b.p0 is not None]))
     nets: dict[str, list[Box]] = {}
     for b, (_, _, conn) in zip(blocks, stages):
         for bp, net in conn.items():

@@ -21,6 +21,9 @@ from .blocks import compose
 # Strip widths: the largest that keep both gate-contact tracks (blocks.plan);
 # drive is set by output-inverter fingers.
 WN, WP = 0.64, 0.90
+# Output (and clock-complement) inverters use the widest strips an inverter block
+# takes (blocks.widen), so the x1 output matches the kit's mux2_1 drive.
+OUT = {"wn": 0.74, "wp": 1.12}
 
 F = {"flip": True}
 
@@ -37,7 +40,7 @@ def mux2ti(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
         ("inv", F, {"A": "S", "Y": "SB"}),
         ("cinv", {}, {"A": "A0", "EN": "SB", "ENB": "S", "Y": "n"}),
         ("cinv", F, {"A": "A1", "EN": "S", "ENB": "SB", "Y": "n"}),
-        ("inv", {"nf": _nf(nf)}, {"A": "n", "Y": "X"}),
+        ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
     ]
     pins = {"S": ("0", "A"), "A0": ("1", "A"), "A1": ("2", "A"), "X": ("3", "Y")}
     return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
@@ -49,7 +52,7 @@ def mux2tg(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
         ("inv", F, {"A": "S", "Y": "SB"}),
         ("tgmux", {}, {"A0": "A0", "A1": "A1", "S1": "S", "S2": "S", "SB1": "SB", "SB2": "SB",
                        "Y": "n"}),
-        ("inv", {"nf": _nf(nf)}, {"A": "n", "Y": "X"}),
+        ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
     ]
     pins = {"S": ("0", "A"), "A0": ("1", "A0"), "A1": ("1", "A1"), "X": ("2", "Y")}
     return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
@@ -61,12 +64,12 @@ def sermux(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
     on_ck0 = {"EN": "CKB", "ENB": "CK"}      # on while CK=0
     stages = [
         ("inv", F, {"A": "l0", "Y": "l0b"}),                     # 0 latch 0 inverter
-        ("inv", {"nf": 2}, {"A": "CK", "Y": "CKB"}),             # 1 clock complement
+        ("inv", {"nf": 2, **OUT}, {"A": "CK", "Y": "CKB"}),      # 1 clock complement
         ("cinv", {}, {"A": "l0b", "Y": "l0", **on_ck1}),         # 2 latch 0 keeper
         ("cinv", F, {"A": "D0", "Y": "l0", **on_ck0}),           # 3 latch 0 input
         ("cinv", {}, {"A": "l0b", "Y": "yn", **on_ck1}),         # 4 mux leg: D0 while CK=1
         ("cinv", F, {"A": "l1b", "Y": "yn", **on_ck0}),          # 5 mux leg: D1 while CK=0
-        ("inv", {"nf": _nf(nf)}, {"A": "yn", "Y": "Y"}),         # 6 output
+        ("inv", {"nf": _nf(nf), **OUT}, {"A": "yn", "Y": "Y"}),  # 6 output
         ("cinv", {}, {"A": "l1b", "Y": "l1", **on_ck0}),         # 7 latch 1 keeper
         ("cinv", F, {"A": "D1", "Y": "l1", **on_ck1}),           # 8 latch 1 input
         ("inv", {}, {"A": "l1", "Y": "l1b"}),                    # 9 latch 1 inverter
