@@ -6,10 +6,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 # the kit's ngspice .spiceinit loads its OSDI models from $PDK_ROOT/$PDK
 export PDK := ihp-sg13g2
+# ngspice's OpenMP threads busy-wait; one per process (we run processes in parallel)
+export OMP_NUM_THREADS := 1
 TOOLS   := ngspice magic netgen iverilog verilator openroad sta klayout
 PYBASE  ?= python3.11
 
-.PHONY: all setup tools check test build drc lvs sim clean
+.PHONY: all setup tools check test build drc lvs sim block char clean
 
 all: build
 
@@ -33,6 +35,13 @@ build: setup
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@
+
+block: setup
+	@$(PY) -m flintmux.block
+
+# Liberty from our own ngspice runs: cells/<name>/<name>_<corner>.lib and lib/flintmux_<corner>.lib
+char: setup
+	@$(PY) -m flintmux.char
 
 check: setup
 	@$(PY) -m pytest -p no:cacheprovider tests

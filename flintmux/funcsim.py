@@ -247,6 +247,9 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
     for osdi in ("psp103.osdi",):
         _need_file(ngdir / "osdi" / osdi, "kit OSDI model")
     shutil.copyfile(spiceinit, workdir / ".spiceinit")
+    # ngspice defaults to 2 busy-waiting OpenMP threads: on 2 cores parallel runs crawl
+    with open(workdir / ".spiceinit", "a") as fh:
+        fh.write("\nset num_threads=1\n")
 
     dut_file = workdir / f"{cell}_dut.spice"
     dut_file.write_text(spice_text)

@@ -1,0 +1,844 @@
+"""Characterization: Liberty (NLDM) from our own ngspice runs on Magic-extracted netlists.
+
+    python -m flintmux.char [--corner C ...] [--out DIR] [--jobs N] [CELL ...]
+
+Every cell is taken from its CellSpec (inputs, outputs, function, three_state);
+there is no per-cell code. For each cell:
+
+* the GDS is rebuilt from its generator and extracted with Magic (C parasitics,
+  flintmux.verify.extract) into build/char/<cell>/;
+* the logic is read from CellSpec.function / three_state; every input edge that
+  changes an output gives an arc: value -> value is ``combinational``, Z -> value
+  ``three_state_enable``, value -> Z ``three_state_disable``;
+* ONE ngspice process per cell and corner (``ngspice -p``, driven through a pipe)
+  runs every transient of the sweep, changing sources and loads with ``alter``;
+  the windows adapt to the measured delays of the previous point, and a point is
+  re-run with a doubled window if the output has not settled;
+* cells x corners run in parallel processes (as many as this process may use CPUs).
+
+Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
+
+* time ns, capacitance pF, leakage pW, internal energy pJ (1 V x 1 pF), voltage V;
+* delay 50 % input to 50 % output; transition 20-80 %, slew_derate_from_library 1
+  (an input slew S is a linear 0-100 % ramp of S/0.6);
+* table axes: input slew x output load, 5 x 5; loads scale with the drive factor
+  (CellSpec attribute ``drive`` if present, else the name suffix ``_<n>``);
+* enable (Z -> value): output held at the opposite rail by 10 MOhm before the edge;
+* disable (value -> Z): the output is held at VDD/2 by a 1 Ohm source, so the driver
+  runs at its on-current; the delay is input 50 % to the time the output pin current
+  has fallen to 10 % of that (the driver has let go), the transition the time from
+  90 % to 10 % of it. Neither depends on the load: measured once per slew and written
+  across the load axis;
+* input capacitance: charge drawn from the input source over an edge / VDD
+  (slew index 1, smallest load), max over the other inputs' states (range min..max);
+* internal energy: supply charge minus the charge delivered to the load (rising
+  output), minus the static leakage over the window, times VDD;
+* leakage: DC operating point for every input state, output loads unpulled.
+
+Output: cells/<cell>/<cell>_<corner>.lib (a one-cell library) and
+lib/flintmux_<corner>.lib (every cell that has a per-cell file), byte-identical
+for the same source (fixed number format, sorted, no dates). Raw figures go to
+build/char/<cell>/<corner>.json.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import FlowError
+
+PDK_NAME = "ihp-sg13g2"
+
+# Corners named like the kit's Liberty files.
+CORNERS: dict[str, dict] = {
+    "typ_1p20V_25C": dict(lib="mos_tt", vdd=1.20, temp=25.0),
+    "slow_1p08V_125C": dict(lib="mos_ss", vdd=1.08, temp=125.0),
+    "fast_1p32V_m40C": dict(lib="mos_ff", vdd=1.32, temp=-40.0),
+}
+
+# Axes (ns, pF). Slews are kit axis values (0.0186 .. 2.5074 = the kit's max_transition),
+# loads are for drive 1 and scale with the drive factor.
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS_X1 = (0.001, 0.005, 0.02, 0.06, 0.15)
+
+R_ENABLE = 10e6          # ohm, holds a Z output at the opposite rail before enable
+R_FORCE = 1.0            # ohm: holds the output at VDD/2 while a driver is disabled
+R_NONE = 1e12            # "no pull"
+DISABLE_FRAC = 0.10      # disable: output current down to 10 % of its static value
+SETTLE_FRAC = 0.02       # an output counts as settled within 2 % VDD of its rail
+T0 = 50.37e-12           # first edge; fractional ps keeps breakpoints off round times
+MAX_RETRY = 6
+SIM_OPTIONS = ""
+# transient step limit: at most 1/TMAX_DIV of the faster of input ramp and output edge,
+# between TMAX_MIN and TMAX_CAP. Measured on flintmux_tbuf_16 (typ) against a run with
+# TMAX_DIV 40 and 2 ps steps: delays within 0.3 %, transitions within 1.3 %, 4.6x faster
+# (TMAX_DIV 6 was 1.5x faster again but 7.7 % off on one enable transition).
+TMAX_DIV = 10.0
+TMAX_MIN = 1e-12
+TMAX_CAP = 30e-12
+
+_POWER = {"vdd", "vpwr", "vcc"}
+_GROUND = {"vss", "vgnd", "gnd"}
+
+
+# --------------------------------------------------------------- logic -------
+class Expr:
+    """A Liberty boolean function: ! ' & * (space) | + ^ ( ) 0 1 and pin names."""
+
+    _TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|(.))")
+
+    def __init__(self, text: str):
+        self.text = text
+        self.toks = []
+        pos = 0
+        s = text.strip()
+        while pos < len(s):
+            m = self._TOK.match(s, pos)
+            if not m or m.end() == pos:
+                break
+            pos = m.end()
+            if m.group(1):
+                self.toks.append(("id", m.group(1)))
+            elif m.group(2):
+                self.toks.append(("const", int(m.group(2))))
+            elif m.group(3).strip():
+                self.toks.append(("op", m.group(3)))
+        self.i = 0
+        self.tree = self._or()
+        if self.i != len(self.toks):
+            raise FlowError(f"cannot parse function '{text}' (stopped at token {self.i})")
+
+    def _peek(self):
+        return self.toks[self.i] if self.i < len(self.toks) else (None, None)
+
+    def _or(self):
+        node = self._xor()
+        while self._peek() in (("op", "+"), ("op", "|")):
+            self.i += 1
+            node = ("or", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._and()
+        while self._peek() == ("op", "^"):
+            self.i += 1
+            node = ("xor", node, self._and())
+        return node
+
+    def _and(self):
+        node = self._not()
+        while True:
+            k, v = self._peek()
+            if (k, v) in (("op", "&"), ("op", "*")):
+                self.i += 1
+            elif not (k in ("id", "const") or (k, v) in (("op", "("), ("op", "!"))):
+                return node
+            node = ("and", node, self._not())     # juxtaposition is AND
+
+    def _not(self):
+        if self._peek() == ("op", "!"):
+            self.i += 1
+            node = ("not", self._not())
+        else:
+            node = self._atom()
+        while self._peek() == ("op", "'"):
+            self.i += 1
+            node = ("not", node)
+        return node
+
+    def _atom(self):
+        k, v = self._peek()
+        self.i += 1
+        if k == "id":
+            return ("id", v)
+        if k == "const":
+            return ("const", v)
+        if (k, v) == ("op", "("):
+            node = self._or()
+            if self._peek() != ("op", ")"):
+                raise FlowError(f"unbalanced parentheses in function '{self.text}'")
+            self.i += 1
+            return node
+        raise FlowError(f"unexpected '{v}' in function '{self.text}'")
+
+    def pins(self) -> set[str]:
+        out, stack = set(), [self.tree]
+        while stack:
+            n = stack.pop()
+            if n[0] == "id":
+                out.add(n[1])
+            elif n[0] != "const":
+                stack.extend(n[1:])
+        return out
+
+    def __call__(self, v: dict[str, int]) -> int:
+        def ev(n):
+            op = n[0]
+            if op == "id":
+                if n[1] not in v:
+                    raise FlowError(f"function '{self.text}' uses '{n[1]}', which is not an input")
+                return int(v[n[1]])
+            if op == "const":
+                return n[1]
+            if op == "not":
+                return 1 - ev(n[1])
+            a, b = ev(n[1]), ev(n[2])
+            return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
+        return ev(self.tree)
+
+
+def output_value(spec, out: str, vec: dict[str, int]) -> str:
+    """'0', '1' or 'Z' for output `out` of `spec` under input vector `vec`."""
+    ts = spec.three_state.get(out)
+    if ts and Expr(ts)(vec):
+        return "Z"
+    if out not in spec.function:
+        raise FlowError(f"{spec.name}: output {out} has no function in its CellSpec")
+    return str(Expr(spec.function[out])(vec))
+
+
+def when_expr(vec: dict[str, int], pins) -> str:
+    return "&".join(p if vec[p] else f"!{p}" for p in pins)
+
+
+def sdf_cond(vec: dict[str, int], pins) -> str:
+    return " && ".join(f"{p} == 1'b{vec[p]}" for p in pins)
+
+
+@dataclass
+class Arc:
+    """One input edge pair that changes an output: `pin` toggles with the others at `side`."""
+    out: str
+    pin: str
+    side: dict                 # the other inputs' values
+    kind: str                  # combinational | three_state_enable | three_state_disable
+    start: int                 # pin value before the first edge
+    # output value with the pin low / high ('0', '1', 'Z')
+    lo: str = ""
+    hi: str = ""
+
+    @property
+    def key(self) -> str:
+        s = "".join(f"{p}{v}" for p, v in sorted(self.side.items()))
+        return f"{self.kind}:{self.pin}>{self.out}:{s}"
+
+
+def drive_factor(spec) -> int:
+    d = getattr(spec, "drive", None)
+    if d:
+        return int(d)
+    m = re.search(r"_(\d+)$", spec.name)
+    return int(m.group(1)) if m else 1
+
+
+def loads_for(spec) -> tuple[float, ...]:
+    d = drive_factor(spec)
+    return tuple(round(c * d, 6) for c in LOADS_X1)
+
+
+def plan_arcs(spec) -> list[Arc]:
+    """Every (output, switching input, side state) whose pin edges change the output."""
+    if spec.sequential:
+        return _plan_sequential(spec)
+    ins = list(spec.inputs)
+    arcs = []
+    for out in spec.outputs:
+        for pin in ins:
+            others = [p for p in ins if p != pin]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                lo = output_value(spec, out, {**side, pin: 0})
+                hi = output_value(spec, out, {**side, pin: 1})
+                if lo == hi:
+                    continue
+                if "Z" not in (lo, hi):
+                    arcs.append(Arc(out, pin, side, "combinational", 0, lo, hi))
+                else:
+                    # one arc per direction: enable edge first from the Z state
+                    start = 0 if lo == "Z" else 1
+                    arcs.append(Arc(out, pin, side, "three_state_enable", start, lo, hi))
+                    arcs.append(Arc(out, pin, side, "three_state_disable", 1 - start, lo, hi))
+    return arcs
+
+
+def _plan_sequential(spec):
+    """Hook for clocked cells (CellSpec.sequential = {"clock": "CK", ...}).
+
+    To come with the first sequential cell: a Liberty ff/latch group from the spec,
+    clock-to-output arcs (rising_edge/falling_edge on the launching edges, swept over
+    clock slew x load like the combinational arcs) and setup/hold constraint tables
+    (data slew x clock slew, found by bisection on the clock-to-output push-out),
+    all in the same one-process-per-corner sweep.
+    """
+    raise FlowError(f"{spec.name}: sequential characterization (clock {spec.sequential.get('clock', '?')}) "
+                    "is not implemented yet; see flintmux.char._plan_sequential")
+
+
+# --------------------------------------------------------------- ngspice pipe -
+class Ngspice:
+    """One interactive ngspice process (``ngspice -p``) fed commands through a pipe."""
+
+    def __init__(self, deck: Path, workdir: Path, log: Path):
+        exe = shutil.which("ngspice")
+        if not exe:
+            raise FlowError("'ngspice' is not installed or not on PATH; install it (see README, make setup)")
+        # one thread per ngspice (ngspice's own `num_threads` defaults to 2 OpenMP threads):
+        # the parallelism is across processes, and spinning OpenMP threads on shared cores
+        # made two processes on 2 cores 25-50x slower
+        env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1",
+                   OMP_WAIT_POLICY="PASSIVE")
+        self.log = log.open("w")
+        self.p = subprocess.Popen([exe, "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, cwd=workdir, env=env, bufsize=1,
+                                  preexec_fn=_die_with_parent)
+        self.n = 0
+        self.cmd("set num_threads=1", f"source {deck.name}")
+        self.ntran = 0
+
+    def cmd(self, *lines: str) -> list[str]:
+        self.n += 1
+        mark = f"@@done{self.n}"
+        t = time.monotonic()
+        self.p.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+        self.p.stdin.flush()
+        out = []
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                tail = "".join(out[-5:]).strip().replace("\n", " | ")
+                raise FlowError(f"ngspice stopped unexpectedly ({tail}); see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == mark:
+                self.log.write(f"* {time.monotonic() - t:.3f} s\n")
+                self.log.flush()
+                return out
+            out.append(line)
+
+    def meas(self, lines: list[str]) -> dict[str, float]:
+        res = {}
+        for line in self.cmd(*lines):
+            m = re.match(r"^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", line)
+            if m:
+                res[m.group(1).lower()] = float(m.group(2))
+        return res
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.close()
+            self.p.wait(timeout=30)
+        except Exception:
+            self.p.kill()
+        self.log.close()
+
+
+def _die_with_parent():
+    """ngspice gets SIGTERM when its characterizing process dies (Linux PR_SET_PDEATHSIG)."""
+    try:
+        import ctypes
+        import signal
+        ctypes.CDLL("libc.so.6", use_errno=True).prctl(1, signal.SIGTERM)
+    except Exception:
+        pass
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_ngspice() -> Path:
+    d = pdk_root() / PDK_NAME / "libs.tech/ngspice"
+    if not (d / "models/cornerMOSlv.lib").is_file():
+        raise FlowError(f"kit ngspice models not found under {d}; set PDK_ROOT")
+    return d
+
+
+def canonical_netlist(text: str) -> str:
+    """Magic writes the same devices and capacitors in a different order (and numbering)
+    from run to run; sort every subckt's element lines by their connections and values and
+    renumber them, so the simulated circuit, and the .lib, are the same bytes every time."""
+    lines = []
+    for raw in text.splitlines():
+        st = raw.strip()
+        if not st or st.startswith("*"):
+            continue
+        if st.startswith("+") and lines:
+            lines[-1] += " " + st[1:].strip()
+        else:
+            lines.append(st)
+    blocks, top, cur = [], [], None
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            cur = [ln, []]
+        elif low.startswith(".ends") and cur is not None:
+            blocks.append(cur)
+            cur = None
+        elif cur is not None:
+            cur[1].append(ln)
+        elif low != ".end":
+            top.append(ln)
+    out = list(top)
+    for head, body in sorted(blocks, key=lambda b: b[0].split()[1].lower()):
+        keyed = []
+        for ln in body:
+            tok = ln.split()
+            prefix = tok[0][:1].upper()
+            rest = tok[1:]
+            if prefix in "CR" and len(rest) >= 3:
+                rest = sorted(rest[:2]) + rest[2:]          # two-terminal: node order is free
+            elif prefix == "X" and len(rest) >= 5 and rest[4].lower().startswith("sg13_") \
+                    and rest[0] > rest[2]:
+                # MOSFET drain/source are interchangeable (symmetric PSP model): swap the
+                # pair, with their area/perimeter parameters
+                rest = [rest[2], rest[1], rest[0]] + rest[3:]
+                swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+                rest = rest[:5] + [swap.get(t.split("=")[0].lower(), t.split("=")[0]) + "=" + t.split("=", 1)[1]
+                                   if "=" in t else t for t in rest[5:]]
+            if prefix == "X":
+                rest = [t for t in rest if "=" not in t] + sorted(t for t in rest if "=" in t)
+            keyed.append((prefix, " ".join(rest)))
+        keyed.sort()
+        count: dict[str, int] = {}
+        out.append(head)
+        for prefix, rest in keyed:
+            k = count.get(prefix, 0)
+            count[prefix] = k + 1
+            out.append(f"{prefix}{k} {rest}")
+        out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+def subckt_ports(text: str, cell: str) -> list[str]:
+    from .funcsim import subckt_ports as sp
+    return sp(text, cell)
+
+
+# --------------------------------------------------------------- engine -------
+class Characterizer:
+    """The sweep of one cell at one corner inside one ngspice process."""
+
+    def __init__(self, spec, netlist: Path, corner: str, workdir: Path):
+        from .funcsim import rewrite_spice
+        self.spec, self.corner = spec, corner
+        self.c = CORNERS[corner]
+        self.vdd = float(self.c["vdd"])
+        self.workdir = workdir
+        self.slews = SLEWS
+        self.loads = loads_for(spec)
+        self.drive = drive_factor(spec)
+        workdir.mkdir(parents=True, exist_ok=True)
+        raw = netlist.read_text()
+        self.ports = subckt_ports(raw, spec.name)
+        text, _ = rewrite_spice(raw)
+        (workdir / "dut.spice").write_text(canonical_netlist(text))
+        ngd = kit_ngspice()
+        shutil.copyfile(ngd / ".spiceinit", workdir / ".spiceinit")
+        self._check_ports()
+        self.deck = workdir / "char.cir"
+        self.deck.write_text(self._deck(ngd))
+        self.ntran = 0
+
+    def _check_ports(self):
+        pl = {p.lower() for p in self.ports}
+        for p in list(self.spec.inputs) + list(self.spec.outputs):
+            if p.lower() not in pl:
+                raise FlowError(f"{self.spec.name}: pin {p} is not a port of the extracted subckt "
+                                f"({' '.join(self.ports)})")
+        known = {p.lower() for p in self.spec.inputs + self.spec.outputs} | _POWER | _GROUND
+        extra = [p for p in self.ports if p.lower() not in known]
+        if extra:
+            raise FlowError(f"{self.spec.name}: extracted ports {' '.join(extra)} are neither pins nor supplies")
+
+    def _deck(self, ngd: Path) -> str:
+        s, c = self.spec, self.c
+        conn = []
+        for p in self.ports:
+            pl = p.lower()
+            if pl in {i.lower() for i in s.inputs}:
+                conn.append(f"in_{pl}")
+            elif pl in {o.lower() for o in s.outputs}:
+                conn.append(f"pin_{pl}")
+            elif pl in _POWER:
+                conn.append("vdd")
+            else:
+                conn.append("0")
+        lines = [f"* flintmux.char {s.name} {self.corner}",
+                 f".lib '{ngd / 'models/cornerMOSlv.lib'}' {c['lib']}",
+                 ".include 'dut.spice'",
+                 f".temp {c['temp']:g}",
+                 f".option noacct {SIM_OPTIONS}".rstrip(),
+                 f"Vdd vdd 0 {self.vdd:g}"]
+        for p in s.inputs:
+            pl = p.lower()
+            lines.append(f"V{pl} in_{pl} 0 PULSE(0 0 1n 100p 100p 1n 10n)")
+        lines.append(f"X1 {' '.join(conn)} {s.name}")
+        for o in s.outputs:
+            ol = o.lower()
+            lines += [f"Vm{ol} pin_{ol} n_{ol} 0",           # ammeter: + = current out of the pin
+                      f"Cl{ol} n_{ol} 0 {self.loads[0]}p",
+                      f"Rp{ol} n_{ol} pr_{ol} {R_NONE:g}",
+                      f"Vpr{ol} pr_{ol} 0 0"]
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    # -- helpers -------------------------------------------------------------
+    def _static(self, name: str, v: int) -> str:
+        lv = v * self.vdd
+        return f"alter @v{name.lower()}[pulse] = [ {lv:g} {lv:g} 1e-9 1e-10 1e-10 1e-9 1e-8 ]"
+
+    def _setup(self, vec: dict, load: float, pull: dict) -> list[str]:
+        cmds = [self._static(p, v) for p, v in vec.items()]
+        for o in self.spec.outputs:
+            ol = o.lower()
+            r, rail = pull.get(o, (R_NONE, 0))
+            cmds += [f"alter cl{ol} = {load:.6g}p", f"alter rp{ol} = {r:.6g}",
+                     f"alter vpr{ol} dc = {rail * self.vdd:g}"]
+        return cmds
+
+    def _tran(self, ng: Ngspice, cmds: list[str], tstop: float, tmax: float, meas: list[str]) -> dict:
+        self.ntran += 1
+        out = ng.meas(cmds + [f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}"] + meas + ["destroy all"])
+        return out
+
+    # -- the pieces of the sweep ----------------------------------------------
+    def edge_pair(self, ng, arc: Arc, slew: float, load: float, est: dict) -> dict:
+        """Transient for one (slew, load): the pin toggles twice (combinational) or once (Z arcs)."""
+        vdd, o, p = self.vdd, arc.out.lower(), arc.pin.lower()
+        ramp = slew * 1e-9 / 0.6
+        two = arc.kind == "combinational"
+        # expected output after each edge
+        vals = (arc.lo, arc.hi) if arc.start == 0 else (arc.hi, arc.lo)
+        before, after = vals
+        pull = {}
+        if arc.kind == "three_state_enable":
+            pull[arc.out] = (R_ENABLE, 1 - int(after))
+        elif arc.kind == "three_state_disable":
+            pull[arc.out] = (R_FORCE, 0.5)
+        settle = est.get("settle", 300e-12)
+        tedge = est.get("tedge", 20e-12)
+        for attempt in range(MAX_RETRY):
+            w = ramp + settle
+            tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))   # ramps are exact (breakpoints)
+            v0, v1 = arc.start * vdd, (1 - arc.start) * vdd
+            t1 = T0
+            t2 = t1 + w                     # second edge (combinational only)
+            tstop = t2 + w if two else t1 + w
+            cmds = self._setup(arc.side, load, pull)
+            cmds.append(f"alter @v{p}[pulse] = [ {v0:g} {v1:g} {t1:.6g} {ramp:.6g} {ramp:.6g} "
+                        f"{w - ramp:.6g} 1 ]")
+            dir1, dir2 = ("rise", "fall") if arc.start == 0 else ("fall", "rise")
+            half, lo20, hi80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+            m = []
+            edges = [(1, t1, t2 if two else tstop, dir1, after)]
+            if two:
+                edges.append((2, t2, tstop, dir2, before))
+            for k, ta, tb, din, val in edges:
+                if val == "Z":
+                    m += [f"meas tran io{k} FIND i(vm{o}) AT={ta:.6g}"]
+                else:
+                    odir = "rise" if val == "1" else "fall"
+                    a, b = (lo20, hi80) if odir == "rise" else (hi80, lo20)
+                    m += [f"meas tran d{k} TRIG v(in_{p}) VAL={half:g} TD={ta - 1e-12:.6g} {din.upper()}=1 "
+                          f"TARG v(n_{o}) VAL={half:g} TD={ta - 1e-12:.6g} {odir.upper()}=1",
+                          f"meas tran t{k} TRIG v(n_{o}) VAL={a:g} TD={ta - 1e-12:.6g} {odir.upper()}=1 "
+                          f"TARG v(n_{o}) VAL={b:g} TD={ta - 1e-12:.6g} {odir.upper()}=1",
+                          f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}",
+                          f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                          f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                          f"meas tran ia{k} FIND i(vdd) AT={ta:.6g}",
+                          f"meas tran ib{k} FIND i(vdd) AT={tb - 1e-12:.6g}",
+                          f"meas tran oa{k} FIND i(vm{o}) AT={ta:.6g}",
+                          f"meas tran ob{k} FIND i(vm{o}) AT={tb - 1e-12:.6g}"]
+            if arc.kind == "three_state_disable":
+                # keep the waveform for the second measurement (threshold known only now)
+                r = self._disable(ng, cmds, tstop, tmax, m, p, o, t1, dir1)
+            else:
+                r = self._tran(ng, cmds, tstop, tmax, m)
+            ok, res = self._judge(r, edges, w, ramp, load)
+            if ok:
+                return res
+            settle *= 2
+        raise FlowError(f"{self.spec.name} {self.corner}: {arc.key} at slew {slew} ns, load {load} pF "
+                        f"did not settle after {MAX_RETRY} window doublings (see {self.workdir / 'ngspice.log'})")
+
+    def _disable(self, ng, cmds, tstop, tmax, m, p, o, t1, din):
+        self.ntran += 1
+        r = ng.meas(cmds + [f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}"] + m)
+        if "io1" in r and abs(r["io1"]) > 0:
+            thr = DISABLE_FRAC * r["io1"]
+            hi = (1 - DISABLE_FRAC) * r["io1"]
+            r.update(ng.meas([f"meas tran dz1 TRIG v(in_{p}) VAL={0.5 * self.vdd:g} TD={t1 - 1e-12:.6g} "
+                              f"{din.upper()}=1 TARG i(vm{o}) VAL={thr:.6g} CROSS=LAST",
+                              f"meas tran tz1 TRIG i(vm{o}) VAL={hi:.6g} CROSS=LAST "
+                              f"TARG i(vm{o}) VAL={thr:.6g} CROSS=LAST",
+                              f"meas tran ie1 FIND i(vm{o}) AT={tstop - 1e-12:.6g}"]))
+        ng.cmd("destroy all")
+        return r
+
+    def _judge(self, r, edges, w, ramp, load):
+        vdd = self.vdd
+        res = {}
+        for k, ta, tb, din, val in edges:
+            if val == "Z":
+                if any(f"{x}{k}" not in r for x in ("io", "dz", "tz", "ie")) or \
+                        abs(r[f"ie{k}"]) > DISABLE_FRAC * abs(r[f"io{k}"]):
+                    return False, None
+                res[f"dz{k}"] = r[f"dz{k}"]
+                res[f"tz{k}"] = r[f"tz{k}"]
+                continue
+            need = [f"{x}{k}" for x in ("d", "t", "s", "q", "qo", "ia", "ib", "oa", "ob")]
+            if any(n not in r for n in need):
+                return False, None
+            target = vdd if val == "1" else 0.0
+            if abs(r[f"s{k}"] - target) > SETTLE_FRAC * vdd:
+                return False, None
+            dt = tb - 1e-12 - ta
+            f_a = -r[f"ia{k}"] - (r[f"oa{k}"] if val == "1" else 0.0)
+            f_b = -r[f"ib{k}"] - (r[f"ob{k}"] if val == "1" else 0.0)
+            q = -r[f"q{k}"] - (r[f"qo{k}"] if val == "1" else 0.0) - 0.5 * (f_a + f_b) * dt
+            res[f"d{k}"] = r[f"d{k}"]
+            res[f"t{k}"] = r[f"t{k}"]
+            res[f"e{k}"] = q * vdd
+        return True, res
+
+    def sweep_arc(self, ng, arc: Arc) -> dict:
+        """5 x 5 tables of one arc: {'d1': [[...]], 't1': ..., 'e1': ..., ('d2', ...)}."""
+        tabs: dict[str, list] = {}
+        grid: dict[tuple[int, int], dict] = {}
+        for i, s in enumerate(self.slews):
+            for j, c in enumerate(self.loads):
+                if arc.kind == "three_state_disable" and j:
+                    r = grid[i, 0]                 # load-independent (output held at VDD/2)
+                else:
+                    r = self.edge_pair(ng, arc, s, c, self._estimate(grid, i, j))
+                grid[i, j] = r
+                for k, v in r.items():
+                    tabs.setdefault(k, [[None] * len(self.loads) for _ in self.slews])[i][j] = v
+        return tabs
+
+    def _estimate(self, grid, i, j):
+        """Window and step for point (i, j) from points already measured (a guess: a point
+        that has not settled is re-run with a doubled window).
+
+        From the previous slew at the same load when there is one (delay and transition
+        only grow with the input slew), else extrapolated along the first row in load."""
+        def dt(r):
+            d = max([r[k] for k in ("d1", "d2", "dz1") if k in r] or [0.0])
+            t = [r[k] for k in ("t1", "t2") if k in r]
+            return d, max(t or [0.0]), min(t or [20e-12])
+        if i > 0:
+            d, t, tmin = dt(grid[i - 1, j])
+        elif j > 0:
+            c = self.loads
+            d1, t1, tmin = dt(grid[0, j - 1])
+            if j > 1:
+                d0, t0, _ = dt(grid[0, j - 2])
+                f = (c[j] - c[j - 1]) / (c[j - 1] - c[j - 2])
+                d, t = d1 + max(0.0, d1 - d0) * f, t1 + max(0.0, t1 - t0) * f
+            else:
+                d, t = d1 * c[j] / c[j - 1], t1 * c[j] / c[j - 1]
+        else:
+            return {}
+        return {"settle": 1.3 * (d + 3.0 * t) + 100e-12, "tedge": max(5e-12, tmin)}
+
+    def pin_caps(self, ng) -> dict:
+        """Input capacitance and passive energy per input pin, over the other inputs' states."""
+        vdd, s = self.vdd, self.slews[1]
+        ramp = s * 1e-9 / 0.6
+        res = {}
+        for pin in self.spec.inputs:
+            p = pin.lower()
+            others = [q for q in self.spec.inputs if q != pin]
+            rows = []
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                switching = any(output_value(self.spec, o, {**side, pin: 0}) !=
+                                output_value(self.spec, o, {**side, pin: 1}) for o in self.spec.outputs)
+                settle = 1e-9
+                for _ in range(MAX_RETRY):
+                    w = ramp + settle
+                    t1, t2 = T0, T0 + w
+                    tstop = t2 + w
+                    pull = {o: (R_ENABLE, 0) for o in self.spec.outputs}
+                    cmds = self._setup(side, self.loads[0], pull)
+                    cmds.append(f"alter @v{p}[pulse] = [ 0 {vdd:g} {t1:.6g} {ramp:.6g} {ramp:.6g} "
+                                f"{w - ramp:.6g} 1 ]")
+                    m = []
+                    for k, ta, tb in ((1, t1, t2), (2, t2, tstop)):
+                        m += [f"meas tran qi{k} INTEG i(v{p}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                              f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                              f"meas tran ia{k} FIND i(vdd) AT={ta:.6g}",
+                              f"meas tran ib{k} FIND i(vdd) AT={tb - 1e-12:.6g}",
+                              f"meas tran ii{k} FIND i(v{p}) AT={tb - 1e-12:.6g}"]
+                    r = self._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
+                    need = [f"{x}{k}" for x in ("qi", "q", "ia", "ib", "ii") for k in (1, 2)]
+                    # settled: the input source no longer charges anything (< 1 % of the mean edge current)
+                    if all(n in r for n in need) and all(
+                            abs(r[f"ii{k}"]) * ramp < 0.01 * abs(r[f"qi{k}"]) + 1e-18 for k in (1, 2)):
+                        break
+                    settle *= 2
+                else:
+                    raise FlowError(f"{self.spec.name} {self.corner}: capacitance of {pin} did not settle")
+                dt = w - 1e-12
+                e = [(-r[f"q{k}"] - 0.5 * (-r[f"ia{k}"] - r[f"ib{k}"]) * dt) * vdd for k in (1, 2)]
+                rows.append(dict(side=side, switching=switching,
+                                 c_rise=-r["qi1"] / vdd, c_fall=r["qi2"] / vdd, e_rise=e[0], e_fall=e[1]))
+            res[pin] = rows
+        return res
+
+    def leakage(self, ng) -> list[tuple[dict, float]]:
+        out = []
+        for bits in itertools.product((0, 1), repeat=len(self.spec.inputs)):
+            vec = dict(zip(self.spec.inputs, bits))
+            lines = ng.cmd(*self._setup(vec, self.loads[0], {}), "op", "print i(vdd)", "destroy all")
+            val = None
+            for line in lines:
+                m = re.match(r"^\s*i\(vdd\)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", line)
+                if m:
+                    val = float(m.group(1))
+            if val is None:
+                raise FlowError(f"{self.spec.name} {self.corner}: no operating point for leakage at {vec}")
+            out.append((vec, -val * self.vdd))
+        return out
+
+    def run(self) -> dict:
+        t = time.monotonic()
+        arcs = plan_arcs(self.spec)
+        ng = Ngspice(self.deck, self.workdir, self.workdir / "ngspice.log")
+        try:
+            sweeps = [(a, self.sweep_arc(ng, a)) for a in arcs]
+            caps = self.pin_caps(ng)
+            leak = self.leakage(ng)
+        finally:
+            ng.close()
+        return dict(cell=self.spec.name, corner=self.corner, vdd=self.vdd, temp=self.c["temp"],
+                    drive=self.drive, slews=list(self.slews), loads=list(self.loads),
+                    arcs=[dict(out=a.out, pin=a.pin, side=a.side, kind=a.kind, start=a.start,
+                               lo=a.lo, hi=a.hi, tables=tb) for a, tb in sweeps],
+                    caps=caps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
+                    ntran=self.ntran, seconds=time.monotonic() - t)
+
+
+# --------------------------------------------------------------- top level ----
+def char_root() -> Path:
+    from .build import BUILD
+    return BUILD / "char"
+
+
+def prepare(spec) -> Path:
+    """Rebuild the GDS and extract it with Magic into build/char/<cell>/ (own folder: no races)."""
+    from .build import build_cell
+    from .verify import extract
+    d = char_root() / spec.name
+    gds = build_cell(spec, d / "gds")
+    return extract(spec.name, gds, d / "ext")
+
+
+def cell_area(spec) -> float:
+    import klayout.db as db
+    from .tech import LAYERS
+    gds = char_root() / spec.name / "gds" / f"{spec.name}.gds"
+    ly = db.Layout()
+    ly.read(str(gds))
+    box = ly.cell(spec.name).bbox_per_layer(ly.layer(*LAYERS["prBoundary"]))
+    if box.empty():
+        box = ly.cell(spec.name).bbox()
+    return round(box.width() * ly.dbu, 4) * round(box.height() * ly.dbu, 4)
+
+
+def _job(name: str, netlist: str, corner: str) -> dict:
+    from .library import get
+    spec = get(name)
+    ch = Characterizer(spec, Path(netlist), corner, char_root() / name / corner)
+    return ch.run()
+
+
+def usable_cpus() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=False) -> dict:
+    """Characterize `specs` at `corners`; write per-cell and library .lib files under out_root."""
+    from . import liberty
+    t_all = time.monotonic()
+    seq = [s for s in specs if s.sequential]
+    specs = [s for s in specs if not s.sequential]
+    for s in seq:
+        if not quiet:
+            print(f"[char]  {s.name:24s} skipped: sequential cell (not characterized yet, "
+                  "see flintmux.char._plan_sequential)", flush=True)
+    nets, areas = {}, {}
+    for s in specs:
+        t = time.monotonic()
+        nets[s.name] = prepare(s)
+        areas[s.name] = cell_area(s)
+        plan_arcs(s)          # fail early on a sequential cell or a bad function
+        if not quiet:
+            print(f"[char]  {s.name:24s} {'extract':16s} ({time.monotonic() - t:.1f}s)", flush=True)
+    jobs = jobs or usable_cpus()
+    results, times = {}, {}
+    todo = [(s.name, c) for s in specs for c in corners]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(todo)))) as ex:
+        futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in todo}
+        for f in as_completed(futs):
+            n, c = futs[f]
+            r = f.result()
+            results[(n, c)] = r
+            times[(n, c)] = r["seconds"]
+            (char_root() / n / f"{c}.json").write_text(json.dumps(r, indent=1, sort_keys=True))
+            if not quiet:
+                print(f"[char]  {n:24s} {c:16s} {r['ntran']:4d} transients ({r['seconds']:.1f}s)", flush=True)
+    from .library import get
+    for (n, c), r in sorted(results.items()):
+        path = out_root / "cells" / n / f"{n}_{c}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.cell_library(get(n), r, areas[n]))
+    for c in corners:
+        lib = liberty.assemble(out_root, c)
+        if not quiet:
+            print(f"[char]  library {lib.relative_to(out_root)}", flush=True)
+    wall = time.monotonic() - t_all
+    if not quiet:
+        print(f"[char]  {len(specs)} cells x {len(corners)} corners on {jobs} processes: {wall:.1f}s wall", flush=True)
+    return dict(results=results, times=times, wall=wall)
+
+
+def main(argv=None) -> int:
+    from .library import select
+    from .template import ROOT
+    ap = argparse.ArgumentParser(prog="python -m flintmux.char", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                    help="corner (repeatable; default all three)")
+    ap.add_argument("--out", type=Path, default=ROOT, help="root for cells/ and lib/ (default: the repo)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel processes (default: usable CPUs)")
+    a = ap.parse_args(argv)
+    try:
+        corners = a.corner or list(CORNERS)
+        specs = select(a.cells)
+        for s in specs:
+            if a.cells and s.sequential:
+                _plan_sequential(s)          # named explicitly: say why it cannot be done
+        characterize(specs, corners, a.out.resolve(), a.jobs)
+    except (FlowError, ValueError) as exc:
+        print(f"flintmux: error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

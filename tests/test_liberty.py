@@ -1,0 +1,276 @@
+"""Liberty views: committed = regenerated, one arc re-simulated independently,
+OpenSTA reads every file and times a one-cell netlist, and a damaged copy is caught.
+
+The whole library is characterized once per session into build/char/regen/
+(flintmux.char, one ngspice process per cell and corner, cells in parallel).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import record
+from flintmux import char, liberty
+from flintmux.build import BUILD, build_cell
+from flintmux.library import CELLS
+from flintmux.template import ROOT
+from flintmux.verify import extract
+
+PILOT = "flintmux_tinv_1"
+CORNERS = list(char.CORNERS)
+TYP = "typ_1p20V_25C"
+NAMES = sorted(n for n, s in CELLS.items() if not s.sequential)
+REGEN = BUILD / "char" / "regen"
+CHECK = BUILD / "libcheck"
+TOLERANCE = 0.10          # re-simulated arc vs table (issue 3)
+
+FILES = ([liberty.cell_lib_path(Path(), n, c) for n in NAMES for c in CORNERS]
+         + [liberty.library_path(Path(), c) for c in CORNERS])
+
+
+# ----------------------------------------------------------------- helpers ---
+def first_difference(a: bytes, b: bytes) -> str | None:
+    """None if equal, else where the first differing line is."""
+    if a == b:
+        return None
+    la, lb = a.decode(errors="replace").splitlines(), b.decode(errors="replace").splitlines()
+    for k, (x, y) in enumerate(zip(la, lb), 1):
+        if x != y:
+            return f"line {k}: committed {x.strip()!r} vs regenerated {y.strip()!r}"
+    return f"lengths differ ({len(la)} vs {len(lb)} lines)"
+
+
+def checked_arc(spec):
+    """The arc re-simulated for a cell: first output, first input with a combinational
+    arc to it; every side state that sensitizes it; the middle slew and load."""
+    for out in spec.outputs:
+        for pin in spec.inputs:
+            sides = [a.side for a in char.plan_arcs(spec)
+                     if a.kind == "combinational" and a.out == out and a.pin == pin]
+            if sides:
+                loads = char.loads_for(spec)
+                return dict(out=out, pin=pin, sides=sides, slew=char.SLEWS[2], load=loads[2])
+    return None
+
+
+def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -> float:
+    """Independent single-point deck (ngspice -b, 1 ps steps): worst output-rise delay over
+    the sensitizing side states, one DUT copy per state. Returns ns."""
+    c = char.CORNERS[corner]
+    vdd = c["vdd"]
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    # the kit's .spiceinit, with one OpenMP thread (ngspice's default 2 spin on shared cores)
+    (workdir / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    shutil.copyfile(net, workdir / "dut.spice")
+    ports = re.search(rf"^\.subckt\s+{spec.name}\s+(.*)$", net.read_text(), re.M | re.I).group(1).split()
+    ramp = arc["slew"] / 0.6
+    t0 = 0.2
+    lines = [f"* independent check {spec.name} {arc['pin']}->{arc['out']} cell_rise",
+             f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
+             f".temp {c['temp']}", f"Vdd vdd 0 {vdd}"]
+    meas = []
+    for k, side in enumerate(arc["sides"]):
+        lo = char.output_value(spec, arc["out"], {**side, arc["pin"]: 0})
+        v0, v1 = (0, vdd) if lo == "0" else (vdd, 0)          # the pin edge that makes out rise
+        nodes = []
+        for p in ports:
+            if p in spec.inputs:
+                nodes.append(f"i{k}_{p}")
+                if p == arc["pin"]:
+                    lines.append(f"V{k}_{p} i{k}_{p} 0 PWL(0 {v0} {t0}n {v0} {t0 + ramp:.6f}n {v1})")
+                else:
+                    lines.append(f"V{k}_{p} i{k}_{p} 0 {side[p] * vdd}")
+            elif p in spec.outputs:
+                nodes.append(f"o{k}_{p}")
+                lines.append(f"C{k}_{p} o{k}_{p} 0 {arc['load']}p")
+            elif p.lower() in ("vdd", "vpwr"):
+                nodes.append("vdd")
+            else:
+                nodes.append("0")
+        lines.append(f"X{k} {' '.join(nodes)} {spec.name}")
+        edge = "RISE" if v1 else "FALL"
+        meas.append(f".meas tran d{k} TRIG v(i{k}_{arc['pin']}) VAL={vdd / 2} {edge}=1 "
+                    f"TARG v(o{k}_{arc['out']}) VAL={vdd / 2} RISE=1")
+    lines += [f".tran 1p {t0 + ramp + 6:.6f}n"] + meas + [".end"]
+    (workdir / "check.cir").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "check.cir"], capture_output=True, text=True, cwd=workdir, env=env)
+    (workdir / "check.log").write_text(r.stdout + r.stderr)
+    vals = [float(m) for m in re.findall(r"^d\d+\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)]
+    assert len(vals) == len(arc["sides"]), f"independent deck failed, see {workdir / 'check.log'}"
+    return max(vals) * 1e9
+
+
+def table_value(lib_text: str, spec, arc: dict) -> float:
+    i1, i2, rows = liberty.read_table(lib_text, spec.name, arc["out"], arc["pin"], "cell_rise")
+    return liberty.interpolate(i1, i2, rows, arc["slew"], arc["load"])
+
+
+def arc_error(lib_text: str, spec, arc: dict, sim_ns: float) -> tuple[bool, float, float]:
+    tab = table_value(lib_text, spec, arc)
+    rel = abs(tab - sim_ns) / sim_ns
+    return rel <= TOLERANCE, tab, rel
+
+
+def run_sta(tcl: str, workdir: Path) -> str:
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "run.tcl").write_text(tcl)
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA ('sta') is not on PATH; see README, make setup"
+    r = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], capture_output=True,
+                       text=True, cwd=workdir)
+    out = r.stdout + r.stderr
+    (workdir / "sta.log").write_text(out)
+    bad = [line for line in out.splitlines() if re.match(r"^\s*(Error|Warning)\b", line)]
+    assert r.returncode == 0 and not bad, f"OpenSTA: {bad[:3] or out[-300:]} (see {workdir / 'sta.log'})"
+    return out
+
+
+# ----------------------------------------------------------------- fixtures --
+@pytest.fixture(scope="session")
+def regen():
+    """Characterize every (combinational / tri-state) cell at every corner into build/char/regen."""
+    res = char.characterize([CELLS[n] for n in NAMES], CORNERS, REGEN, quiet=True)
+    for (n, c), t in sorted(res["times"].items()):
+        if c == TYP:
+            record(n, "char-typ", f"{t:.0f}s")
+    return REGEN
+
+
+@pytest.fixture(scope="session")
+def resim():
+    """Per cell: the checked arc and its independently simulated cell_rise (typ, ns)."""
+    out = {}
+    for n in NAMES:
+        spec = CELLS[n]
+        arc = checked_arc(spec)
+        if arc is None:
+            continue
+        gds = build_cell(spec, CHECK / "gds")
+        net = extract(n, gds, CHECK / n / "ext")
+        out[n] = (arc, simulate_cell_rise(spec, net, arc, TYP, CHECK / n / "sim"))
+    return out
+
+
+# ----------------------------------------------------------------- checks ----
+@pytest.mark.parametrize("rel", FILES, ids=[str(f) for f in FILES])
+def test_committed_liberty_equals_regenerated(rel, regen):
+    committed, fresh = ROOT / rel, regen / rel
+    assert committed.is_file(), f"{rel} is not committed; run `python -m flintmux.char`"
+    assert fresh.is_file(), f"characterization wrote no {rel}"
+    diff = first_difference(committed.read_bytes(), fresh.read_bytes())
+    assert diff is None, f"{rel} differs from the regenerated one at {diff}; re-run `python -m flintmux.char`"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_arc_resimulated_within_10_percent(name, resim):
+    if name not in resim:
+        pytest.skip(f"{name} has no combinational arc")
+    spec = CELLS[name]
+    arc, sim = resim[name]
+    text = liberty.cell_lib_path(ROOT, name, TYP).read_text()
+    ok, tab, rel = arc_error(text, spec, arc, sim)
+    record(name, "lib-arc", f"{rel * 100:.1f}%")
+    assert ok, (f"{name} {arc['pin']}->{arc['out']} cell_rise at {arc['slew']} ns / {arc['load']} pF: "
+                f"table {tab:.4f} ns, independent simulation {sim:.4f} ns ({rel * 100:.1f} % > 10 %)")
+
+
+@pytest.mark.parametrize("rel", FILES, ids=[str(f) for f in FILES])
+def test_opensta_reads_liberty(rel):
+    path = ROOT / rel
+    assert path.is_file(), f"{rel} is not committed"
+    out = run_sta(f"read_liberty {path}\nputs \"read [get_name [lindex [get_libs *] 0]]\"\n",
+                  CHECK / "sta_read" / rel.name.replace(".lib", ""))
+    assert "read " in out
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_opensta_times_one_cell_netlist(name):
+    """Our typ library next to the kit's: link a one-cell netlist, report a path per arc, and
+    see OpenSTA's delay equal our own interpolation of the table (the arcs read as written)."""
+    spec = CELLS[name]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    ours = liberty.library_path(ROOT, TYP)
+    pins = list(spec.inputs) + list(spec.outputs)
+    v = (f"module top ({', '.join(pins)});\n"
+         + "".join(f"  input {p};\n" for p in spec.inputs)
+         + "".join(f"  output {p};\n" for p in spec.outputs)
+         + f"  {name} u0 ({', '.join(f'.{p}({p})' for p in pins)});\nendmodule\n")
+    wd = CHECK / "sta_top" / name
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "top.v").write_text(v)
+    arc = checked_arc(spec)
+    tcl = [f"read_liberty {kit}", f"read_liberty {ours}", "read_verilog top.v", "link_design top",
+           "create_clock -name vclk -period 10", "set_input_delay 0 -clock vclk [all_inputs]",
+           "set_output_delay 0 -clock vclk [all_outputs]", "set_input_transition 0.05 [all_inputs]",
+           "set_load 0.01 [all_outputs]"]
+    for p in spec.inputs:
+        for o in spec.outputs:
+            tcl.append(f"report_checks -from [get_ports {p}] -rise_to [get_ports {o}] -digits 5")
+    out = run_sta("\n".join(tcl) + "\n", wd)
+    paths = out.count("data arrival time")
+    assert paths >= len(spec.inputs), f"OpenSTA found {paths} paths for {len(spec.inputs)} inputs (see {wd})"
+    if arc:
+        m = re.search(rf"^\s*(-?[0-9.]+)\s+[0-9.]+\s+\^\s+u0/{arc['out']} \({name}\)",
+                      _section(out, arc["pin"]), re.M)
+        assert m, f"no u0/{arc['out']} rise in the {arc['pin']} path (see {wd / 'sta.log'})"
+        i1, i2, rows = liberty.read_table(ours.read_text(), name, arc["out"], arc["pin"], "cell_rise")
+        want = liberty.interpolate(i1, i2, rows, 0.05, 0.01)
+        got = float(m.group(1))
+        assert abs(got - want) <= 0.01 * want + 5e-4, \
+            f"OpenSTA {arc['pin']}->{arc['out']} rise {got} ns, table interpolation {want:.5f} ns"
+
+
+def _section(out: str, pin: str) -> str:
+    """The report_checks text of the path that starts at input `pin`."""
+    parts = re.split(r"(?=^Startpoint: )", out, flags=re.M)
+    for part in parts:
+        if re.match(rf"^Startpoint: {re.escape(pin)} ", part):
+            return part
+    return ""
+
+
+def test_damaged_liberty_is_caught(regen, resim):
+    """Halve one delay (the checked arc's middle cell_rise) in a copy: both the
+    committed-equals-regenerated check and the re-simulation check must fail."""
+    spec = CELLS[PILOT]
+    arc, sim = resim[PILOT]
+    good_path = liberty.cell_lib_path(ROOT, PILOT, TYP)
+    text = good_path.read_text()
+    bad_text = halve_table_entry(text, spec, arc)
+    bad = BUILD / "libdamage" / good_path.name
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(bad_text)
+    fresh = liberty.cell_lib_path(regen, PILOT, TYP)
+    assert first_difference(bad.read_bytes(), fresh.read_bytes()) is not None, \
+        "the byte comparison passed a Liberty with a halved delay"
+    ok, tab, rel = arc_error(bad.read_text(), spec, arc, sim)
+    assert not ok, f"the re-simulation check passed a halved delay (table {tab}, sim {sim})"
+    # control: the same two checks on the undamaged file pass
+    assert arc_error(text, spec, arc, sim)[0]
+
+
+def halve_table_entry(text: str, spec, arc) -> str:
+    """Copy of `text` with the checked arc's cell_rise value at the middle point halved."""
+    i1, i2, rows = liberty.read_table(text, spec.name, arc["out"], arc["pin"], "cell_rise")
+    r, c = i1.index(arc["slew"]), i2.index(round(arc["load"], 6))
+    old_row = '"' + ", ".join(liberty.fmt(v) for v in rows[r]) + '"'
+    new_vals = list(rows[r])
+    new_vals[c] = new_vals[c] / 2
+    new_row = '"' + ", ".join(liberty.fmt(v) for v in new_vals) + '"'
+    # the first occurrence after this arc's cell_rise header
+    start = text.index(f"cell ({spec.name})")
+    pin_at = text.index(f"pin ({arc['out']})", start)
+    rel_at = text.index(f'related_pin : "{arc["pin"]}";', pin_at)
+    cr_at = text.index("cell_rise (", rel_at)
+    k = text.index(old_row, cr_at)
+    return text[:k] + new_row + text[k + len(old_row):]
