@@ -50,38 +50,38 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_1) {
-    area : 25.4016;
-    cell_leakage_power : 294;
+    area : 21.7728;
+    cell_leakage_power : 314.7;
     leakage_power () {
-      value : 366.4;
+      value : 392;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 332.3;
+      value : 358;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 362.1;
+      value : 387.8;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 205.2;
+      value : 221;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 342.2;
+      value : 358;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 325.6;
+      value : 351.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 278.9;
+      value : 294.7;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 139.4;
+      value : 155.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08469, 0.09912, 0.138, 0.2264, 0.4216", \
-            "0.1141, 0.1285, 0.1675, 0.257, 0.4522", \
-            "0.1751, 0.191, 0.232, 0.3221, 0.5175", \
-            "0.2942, 0.3163, 0.3678, 0.4628, 0.6586", \
-            "0.382, 0.4091, 0.4728, 0.5783, 0.7775" \
+            "0.07653, 0.08819, 0.1199, 0.1918, 0.349", \
+            "0.1062, 0.1177, 0.1494, 0.2218, 0.3797", \
+            "0.165, 0.1782, 0.212, 0.2851, 0.4434", \
+            "0.2777, 0.2962, 0.3403, 0.4189, 0.5776", \
+            "0.3605, 0.3831, 0.4381, 0.5278, 0.6905" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02387, 0.03589, 0.07968, 0.2026, 0.4868", \
-            "0.02386, 0.03628, 0.08004, 0.2032, 0.4869", \
-            "0.02909, 0.04142, 0.08322, 0.2044, 0.4867", \
-            "0.04787, 0.0622, 0.102, 0.2124, 0.4894", \
-            "0.06653, 0.08347, 0.1271, 0.2302, 0.4967" \
+            "0.02109, 0.03087, 0.06635, 0.1657, 0.3953", \
+            "0.02124, 0.0311, 0.06658, 0.1659, 0.3954", \
+            "0.02721, 0.0369, 0.0706, 0.1673, 0.3957", \
+            "0.04702, 0.05855, 0.09058, 0.1774, 0.3992", \
+            "0.06676, 0.08014, 0.116, 0.1965, 0.4085" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09213, 0.1068, 0.1432, 0.2169, 0.3712", \
-            "0.122, 0.1365, 0.1731, 0.248, 0.4027", \
-            "0.1833, 0.1993, 0.2383, 0.3147, 0.4699", \
-            "0.2934, 0.3147, 0.3637, 0.4479, 0.6058", \
-            "0.3695, 0.3953, 0.455, 0.5504, 0.7142" \
+            "0.08612, 0.09839, 0.1296, 0.1932, 0.3258", \
+            "0.1158, 0.128, 0.1592, 0.2233, 0.3564", \
+            "0.1747, 0.1883, 0.2219, 0.2877, 0.4215", \
+            "0.2796, 0.2977, 0.3405, 0.4138, 0.5501", \
+            "0.3521, 0.374, 0.4262, 0.5104, 0.6528" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02518, 0.03576, 0.06968, 0.1593, 0.3692", \
-            "0.02526, 0.03604, 0.07008, 0.1594, 0.3692", \
-            "0.03086, 0.0415, 0.07453, 0.1624, 0.3697", \
-            "0.04976, 0.06188, 0.09446, 0.1759, 0.3756", \
-            "0.06868, 0.08247, 0.1179, 0.1954, 0.3864" \
+            "0.02328, 0.03217, 0.06127, 0.1381, 0.3181", \
+            "0.02339, 0.03238, 0.06151, 0.1384, 0.3185", \
+            "0.02951, 0.03843, 0.06654, 0.141, 0.319", \
+            "0.04908, 0.05903, 0.0866, 0.1547, 0.3252", \
+            "0.06883, 0.08013, 0.1102, 0.1753, 0.3378" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08055, 0.09473, 0.1333, 0.2214, 0.4166", \
-            "0.1112, 0.1254, 0.1641, 0.253, 0.4484", \
-            "0.1737, 0.1896, 0.2304, 0.3204, 0.5158", \
-            "0.2931, 0.3153, 0.3669, 0.4618, 0.6576", \
-            "0.3808, 0.408, 0.4719, 0.5774, 0.7765" \
+            "0.07392, 0.08546, 0.117, 0.1888, 0.346", \
+            "0.1045, 0.1159, 0.1474, 0.2196, 0.3775", \
+            "0.1641, 0.1774, 0.2111, 0.2842, 0.4425", \
+            "0.2769, 0.2955, 0.3397, 0.4183, 0.577", \
+            "0.3596, 0.3823, 0.4374, 0.5271, 0.6897" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02304, 0.0351, 0.07906, 0.2024, 0.4867", \
-            "0.02321, 0.03548, 0.07964, 0.203, 0.4867", \
-            "0.029, 0.04122, 0.08296, 0.2043, 0.4867", \
-            "0.04808, 0.0624, 0.1019, 0.2122, 0.4895", \
-            "0.06673, 0.08368, 0.1272, 0.2301, 0.4967" \
+            "0.0206, 0.03038, 0.06602, 0.1656, 0.3953", \
+            "0.02077, 0.03068, 0.0663, 0.1658, 0.3954", \
+            "0.02723, 0.03694, 0.07049, 0.1672, 0.3958", \
+            "0.04724, 0.0588, 0.0907, 0.1773, 0.3993", \
+            "0.06688, 0.08038, 0.1161, 0.1964, 0.4085" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09625, 0.1109, 0.1474, 0.2211, 0.3754", \
-            "0.1251, 0.1397, 0.1764, 0.2512, 0.4059", \
-            "0.1849, 0.2009, 0.2399, 0.3164, 0.4715", \
-            "0.2942, 0.3153, 0.3642, 0.4483, 0.6062", \
-            "0.3698, 0.3956, 0.455, 0.5503, 0.7141" \
+            "0.089, 0.1013, 0.1325, 0.1961, 0.3287", \
+            "0.118, 0.1302, 0.1614, 0.2255, 0.3587", \
+            "0.1758, 0.1894, 0.223, 0.2888, 0.4227", \
+            "0.28, 0.2981, 0.3408, 0.414, 0.5503", \
+            "0.3522, 0.374, 0.4261, 0.5102, 0.6526" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02531, 0.03587, 0.06973, 0.1592, 0.3691", \
-            "0.02544, 0.03608, 0.07013, 0.1598, 0.3693", \
-            "0.03065, 0.04143, 0.07456, 0.1625, 0.3696", \
-            "0.0493, 0.06146, 0.09406, 0.1757, 0.3757", \
-            "0.06827, 0.08231, 0.1177, 0.1951, 0.3863" \
+            "0.02329, 0.03222, 0.0613, 0.1381, 0.318", \
+            "0.02341, 0.03243, 0.06155, 0.1385, 0.3185", \
+            "0.02935, 0.03835, 0.06652, 0.1412, 0.3191", \
+            "0.04875, 0.05868, 0.08635, 0.1545, 0.3253", \
+            "0.06851, 0.07982, 0.11, 0.1752, 0.3379" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06404, 0.07802, 0.1164, 0.2045, 0.3999", \
-            "0.09136, 0.105, 0.1431, 0.2315, 0.427", \
-            "0.1369, 0.1528, 0.1941, 0.2855, 0.4812", \
-            "0.2199, 0.2416, 0.2931, 0.389, 0.5859", \
-            "0.2792, 0.3053, 0.3677, 0.4745, 0.6765" \
+            "0.05918, 0.07065, 0.1022, 0.1739, 0.3313", \
+            "0.08669, 0.09794, 0.1293, 0.2013, 0.3589", \
+            "0.1325, 0.1461, 0.1802, 0.2537, 0.4123", \
+            "0.2157, 0.2342, 0.279, 0.3579, 0.517", \
+            "0.2754, 0.2974, 0.3519, 0.4423, 0.6063" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0207, 0.03337, 0.07843, 0.2023, 0.4866", \
-            "0.02137, 0.03381, 0.07877, 0.2029, 0.4869", \
-            "0.02881, 0.04149, 0.08468, 0.2061, 0.4874", \
-            "0.04833, 0.06285, 0.104, 0.2158, 0.4928", \
-            "0.0675, 0.08379, 0.129, 0.2357, 0.5039" \
+            "0.01903, 0.02923, 0.06556, 0.1655, 0.3953", \
+            "0.02005, 0.02993, 0.06595, 0.1656, 0.3957", \
+            "0.02854, 0.03845, 0.07173, 0.1686, 0.3966", \
+            "0.04994, 0.06168, 0.09425, 0.1801, 0.4015", \
+            "0.07102, 0.08391, 0.1206, 0.2018, 0.4146" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07595, 0.09011, 0.126, 0.1993, 0.3542", \
-            "0.1014, 0.1149, 0.1504, 0.2244, 0.379", \
-            "0.1471, 0.1629, 0.202, 0.2799, 0.4361", \
-            "0.2306, 0.2512, 0.3001, 0.3849, 0.5439", \
-            "0.2929, 0.3175, 0.3765, 0.4736, 0.64" \
+            "0.07227, 0.08438, 0.1154, 0.1789, 0.3115", \
+            "0.098, 0.1097, 0.1404, 0.2042, 0.3368", \
+            "0.1451, 0.1588, 0.1926, 0.2591, 0.3937", \
+            "0.2314, 0.2494, 0.2928, 0.366, 0.5023", \
+            "0.2964, 0.3175, 0.37, 0.4551, 0.5981" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02207, 0.0331, 0.06827, 0.1588, 0.3693", \
-            "0.0218, 0.03303, 0.06853, 0.1593, 0.3694", \
-            "0.02985, 0.04113, 0.07595, 0.1646, 0.371", \
-            "0.04896, 0.0617, 0.09642, 0.1791, 0.3796", \
-            "0.06831, 0.08263, 0.1215, 0.2021, 0.3944" \
+            "0.02133, 0.03054, 0.06041, 0.1379, 0.3181", \
+            "0.02131, 0.03063, 0.06059, 0.138, 0.3182", \
+            "0.03033, 0.0394, 0.06762, 0.143, 0.3203", \
+            "0.05178, 0.06221, 0.09057, 0.1575, 0.328", \
+            "0.07304, 0.08446, 0.1165, 0.1816, 0.3438" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1073, 0.1216, 0.1604, 0.2489, 0.4443", \
-            "0.1381, 0.1526, 0.1915, 0.2808, 0.4766", \
-            "0.2025, 0.217, 0.2556, 0.3448, 0.5404", \
-            "0.3084, 0.3244, 0.365, 0.4553, 0.6498", \
-            "0.3806, 0.3984, 0.4413, 0.5335, 0.7307" \
+            "0.09106, 0.1027, 0.1342, 0.2063, 0.3638", \
+            "0.1219, 0.1335, 0.1652, 0.2375, 0.3965", \
+            "0.1788, 0.1905, 0.222, 0.2933, 0.4526", \
+            "0.2697, 0.2824, 0.3152, 0.3879, 0.5463", \
+            "0.3303, 0.3444, 0.3788, 0.453, 0.6136" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02438, 0.03638, 0.07995, 0.2027, 0.4868", \
-            "0.02454, 0.03672, 0.08032, 0.2033, 0.4866", \
-            "0.02487, 0.03687, 0.07965, 0.2028, 0.4869", \
-            "0.02962, 0.04146, 0.08324, 0.2038, 0.4851", \
-            "0.03502, 0.04686, 0.08745, 0.2079, 0.4892" \
+            "0.02157, 0.03129, 0.06659, 0.1657, 0.3953", \
+            "0.02165, 0.0314, 0.06675, 0.1659, 0.3957", \
+            "0.02207, 0.03164, 0.06635, 0.1652, 0.3953", \
+            "0.02631, 0.03552, 0.06919, 0.1669, 0.395", \
+            "0.03106, 0.04034, 0.07249, 0.1701, 0.3992" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.109, 0.1235, 0.1599, 0.2338, 0.3882", \
-            "0.14, 0.1546, 0.1912, 0.2657, 0.4214", \
-            "0.2064, 0.2207, 0.2565, 0.3307, 0.4857", \
-            "0.3236, 0.339, 0.3768, 0.4524, 0.6066", \
-            "0.4092, 0.426, 0.466, 0.5442, 0.7022" \
+            "0.09429, 0.1065, 0.1376, 0.2013, 0.334", \
+            "0.1252, 0.1374, 0.1685, 0.2327, 0.3668", \
+            "0.1844, 0.1964, 0.2271, 0.2901, 0.424", \
+            "0.2864, 0.2992, 0.3311, 0.3957, 0.5295", \
+            "0.3607, 0.3744, 0.4079, 0.4744, 0.6115" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02535, 0.03605, 0.06994, 0.1592, 0.3694", \
-            "0.02539, 0.03621, 0.07007, 0.1601, 0.3694", \
-            "0.02507, 0.03563, 0.06884, 0.1588, 0.369", \
-            "0.02909, 0.03958, 0.07278, 0.1602, 0.3674", \
-            "0.03418, 0.04465, 0.07741, 0.1657, 0.3742" \
+            "0.02334, 0.03232, 0.06143, 0.1382, 0.3181", \
+            "0.02336, 0.03237, 0.06146, 0.1382, 0.3182", \
+            "0.02313, 0.03202, 0.0606, 0.1369, 0.3181", \
+            "0.02651, 0.03523, 0.06354, 0.1391, 0.3176", \
+            "0.031, 0.03956, 0.06717, 0.1435, 0.3244" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1073, 0.1216, 0.1604, 0.2489, 0.4443", \
-            "0.1381, 0.1526, 0.1915, 0.2808, 0.4766", \
-            "0.2025, 0.217, 0.2556, 0.3448, 0.5404", \
-            "0.3084, 0.3244, 0.365, 0.4553, 0.6498", \
-            "0.3806, 0.3984, 0.4413, 0.5335, 0.7307" \
+            "0.09106, 0.1027, 0.1342, 0.2063, 0.3638", \
+            "0.1219, 0.1335, 0.1652, 0.2375, 0.3965", \
+            "0.1788, 0.1905, 0.222, 0.2933, 0.4526", \
+            "0.2697, 0.2824, 0.3152, 0.3879, 0.5463", \
+            "0.3303, 0.3444, 0.3788, 0.453, 0.6136" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02438, 0.03638, 0.07995, 0.2027, 0.4868", \
-            "0.02454, 0.03672, 0.08032, 0.2033, 0.4869", \
-            "0.02881, 0.04149, 0.08468, 0.2061, 0.4874", \
-            "0.04833, 0.06285, 0.104, 0.2158, 0.4928", \
-            "0.0675, 0.08379, 0.129, 0.2357, 0.5039" \
+            "0.02157, 0.03129, 0.06659, 0.1657, 0.3953", \
+            "0.02165, 0.0314, 0.06675, 0.1659, 0.3957", \
+            "0.02854, 0.03845, 0.07173, 0.1686, 0.3966", \
+            "0.04994, 0.06168, 0.09425, 0.1801, 0.4015", \
+            "0.07102, 0.08391, 0.1206, 0.2018, 0.4146" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.109, 0.1235, 0.1599, 0.2338, 0.3882", \
-            "0.14, 0.1546, 0.1912, 0.2657, 0.4214", \
-            "0.2064, 0.2207, 0.2565, 0.3307, 0.4857", \
-            "0.3236, 0.339, 0.3768, 0.4524, 0.6066", \
-            "0.4092, 0.426, 0.466, 0.5442, 0.7022" \
+            "0.09429, 0.1065, 0.1376, 0.2013, 0.334", \
+            "0.1252, 0.1374, 0.1685, 0.2327, 0.3668", \
+            "0.1844, 0.1964, 0.2271, 0.2901, 0.424", \
+            "0.2864, 0.2992, 0.3311, 0.3957, 0.5295", \
+            "0.3607, 0.3744, 0.4079, 0.4744, 0.6115" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02535, 0.03605, 0.06994, 0.1592, 0.3694", \
-            "0.02539, 0.03621, 0.07007, 0.1601, 0.3694", \
-            "0.02985, 0.04113, 0.07595, 0.1646, 0.371", \
-            "0.04896, 0.0617, 0.09642, 0.1791, 0.3796", \
-            "0.06831, 0.08263, 0.1215, 0.2021, 0.3944" \
+            "0.02334, 0.03232, 0.06143, 0.1382, 0.3181", \
+            "0.02336, 0.03237, 0.06146, 0.1382, 0.3182", \
+            "0.03033, 0.0394, 0.06762, 0.143, 0.3203", \
+            "0.05178, 0.06221, 0.09057, 0.1575, 0.328", \
+            "0.07304, 0.08446, 0.1165, 0.1816, 0.3438" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01329, 0.01345, 0.01381, 0.01412, 0.01431", \
-            "0.01315, 0.0133, 0.01341, 0.0137, 0.01377", \
-            "0.01438, 0.01434, 0.01445, 0.01473, 0.01511", \
-            "0.02283, 0.02244, 0.0221, 0.02206, 0.0222", \
-            "0.03583, 0.03512, 0.03436, 0.03398, 0.0339" \
+            "0.01233, 0.01251, 0.01295, 0.01324, 0.01345", \
+            "0.01218, 0.01228, 0.01262, 0.01293, 0.01294", \
+            "0.01353, 0.01345, 0.01353, 0.01382, 0.01417", \
+            "0.02249, 0.02197, 0.02149, 0.02136, 0.02148", \
+            "0.03605, 0.03513, 0.03409, 0.03354, 0.0334" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02211, 0.02224, 0.02264, 0.02289, 0.02286", \
-            "0.02203, 0.02212, 0.0225, 0.02262, 0.02254", \
-            "0.02352, 0.0234, 0.02352, 0.02381, 0.02406", \
-            "0.0324, 0.03191, 0.03152, 0.03152, 0.03168", \
-            "0.04566, 0.04482, 0.04389, 0.0436, 0.04358" \
+            "0.02158, 0.02168, 0.02213, 0.02252, 0.02258", \
+            "0.02143, 0.02151, 0.02186, 0.02223, 0.02242", \
+            "0.02303, 0.02288, 0.02297, 0.02329, 0.02363", \
+            "0.03243, 0.03177, 0.03123, 0.03116, 0.03133", \
+            "0.0462, 0.04515, 0.04394, 0.04345, 0.04339" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006901, 0.007089, 0.007451, 0.007775, 0.007937", \
-            "0.00674, 0.006813, 0.007147, 0.007471, 0.007593", \
-            "0.007957, 0.007917, 0.008041, 0.008305, 0.008622", \
-            "0.0164, 0.01601, 0.01567, 0.01563, 0.01577", \
-            "0.02941, 0.02869, 0.02793, 0.02755, 0.02747" \
+            "0.007924, 0.008107, 0.008571, 0.00886, 0.009082", \
+            "0.007721, 0.007839, 0.008236, 0.008523, 0.008654", \
+            "0.009048, 0.008973, 0.009057, 0.009352, 0.009657", \
+            "0.01801, 0.01748, 0.017, 0.01688, 0.017", \
+            "0.03157, 0.03064, 0.0296, 0.02905, 0.02891" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0285, 0.02864, 0.02901, 0.02932, 0.02881", \
-            "0.02839, 0.02843, 0.02882, 0.02888, 0.02898", \
-            "0.02986, 0.02974, 0.02986, 0.0302, 0.03044", \
-            "0.03875, 0.03824, 0.03786, 0.03786, 0.03802", \
-            "0.05201, 0.05117, 0.05029, 0.04994, 0.04993" \
+            "0.02604, 0.02603, 0.02663, 0.02708, 0.02696", \
+            "0.02586, 0.02593, 0.02631, 0.02666, 0.02663", \
+            "0.02745, 0.02729, 0.02738, 0.0277, 0.02807", \
+            "0.03683, 0.03617, 0.03564, 0.03557, 0.03574", \
+            "0.05061, 0.04955, 0.04836, 0.04786, 0.04781" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004906, 0.005235, 0.005582, 0.005873, 0.006108", \
-            "0.003733, 0.003918, 0.004392, 0.004651, 0.004683", \
-            "0.00609, 0.00608, 0.006288, 0.006738, 0.006789", \
-            "0.02232, 0.02194, 0.02171, 0.02179, 0.02195", \
-            "0.04648, 0.04572, 0.04507, 0.04486, 0.04487" \
+            "0.006003, 0.006378, 0.006908, 0.007134, 0.007237", \
+            "0.005123, 0.00529, 0.005702, 0.006075, 0.00613", \
+            "0.007731, 0.007665, 0.00781, 0.008129, 0.00839", \
+            "0.02453, 0.02393, 0.02351, 0.02349, 0.02366", \
+            "0.04928, 0.04821, 0.04714, 0.04672, 0.04669" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03135, 0.03169, 0.03207, 0.03208, 0.03098", \
-            "0.03049, 0.03071, 0.03115, 0.03131, 0.03096", \
-            "0.03337, 0.03334, 0.03355, 0.03395, 0.03399", \
-            "0.05011, 0.04961, 0.04935, 0.04949, 0.04969", \
-            "0.07448, 0.07359, 0.07278, 0.07263, 0.0727" \
+            "0.02981, 0.03002, 0.03054, 0.03024, 0.03096", \
+            "0.02913, 0.02928, 0.02972, 0.02999, 0.03", \
+            "0.0322, 0.03206, 0.03222, 0.03261, 0.03281", \
+            "0.04949, 0.04876, 0.04825, 0.04829, 0.04854", \
+            "0.07443, 0.07324, 0.07194, 0.07157, 0.07162" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03749, 0.03754, 0.0379, 0.03802, 0.03777", \
-            "0.03795, 0.03797, 0.03828, 0.03807, 0.03845", \
-            "0.04075, 0.04083, 0.04105, 0.04135, 0.04179", \
-            "0.05415, 0.05414, 0.05421, 0.05453, 0.05477", \
-            "0.07434, 0.07416, 0.07409, 0.07429, 0.0746" \
+            "0.03337, 0.0334, 0.03354, 0.03395, 0.03432", \
+            "0.03369, 0.03382, 0.03406, 0.0344, 0.03515", \
+            "0.03659, 0.03666, 0.03689, 0.03714, 0.03761", \
+            "0.05037, 0.05032, 0.05039, 0.05071, 0.0509", \
+            "0.07102, 0.07087, 0.07076, 0.07098, 0.07126" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02136, 0.02156, 0.0217, 0.02217, 0.02225", \
-            "0.0216, 0.02169, 0.02198, 0.02188, 0.02218", \
-            "0.02399, 0.02406, 0.02436, 0.02476, 0.02506", \
-            "0.037, 0.03695, 0.0371, 0.03743, 0.0376", \
-            "0.05701, 0.05682, 0.05674, 0.0569, 0.05722" \
+            "0.01688, 0.017, 0.0173, 0.01766, 0.01799", \
+            "0.01706, 0.01716, 0.01749, 0.01787, 0.0176", \
+            "0.01962, 0.0197, 0.02002, 0.02038, 0.02079", \
+            "0.03305, 0.03299, 0.03313, 0.03346, 0.03384", \
+            "0.05366, 0.05344, 0.05336, 0.05352, 0.05385" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0212, 0.02139, 0.02174, 0.02195, 0.02194", \
-            "0.02084, 0.02094, 0.02133, 0.02136, 0.02157", \
-            "0.02342, 0.02345, 0.02367, 0.02404, 0.02429", \
-            "0.03823, 0.03804, 0.03796, 0.03816, 0.03836", \
-            "0.06041, 0.05994, 0.05958, 0.05958, 0.05973" \
+            "0.01969, 0.01989, 0.02023, 0.02054, 0.02078", \
+            "0.01941, 0.01955, 0.01988, 0.02024, 0.02064", \
+            "0.02216, 0.02216, 0.02235, 0.02263, 0.023", \
+            "0.03745, 0.03713, 0.03695, 0.0371, 0.03728", \
+            "0.06015, 0.05954, 0.05895, 0.05885, 0.05898" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02635, 0.02663, 0.02688, 0.02712, 0.02661", \
-            "0.02605, 0.0262, 0.02656, 0.0266, 0.02657", \
-            "0.02868, 0.0287, 0.02896, 0.02936, 0.02953", \
-            "0.04356, 0.04328, 0.04323, 0.04346, 0.04365", \
-            "0.06574, 0.0652, 0.06476, 0.06476, 0.06496" \
+            "0.02335, 0.02351, 0.02392, 0.02395, 0.02448", \
+            "0.02309, 0.02322, 0.0236, 0.02393, 0.0238", \
+            "0.02591, 0.02588, 0.02612, 0.0265, 0.0268", \
+            "0.04127, 0.04087, 0.04069, 0.04087, 0.04119", \
+            "0.06405, 0.06334, 0.06265, 0.06255, 0.06273" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005366;
-      rise_capacitance : 0.005366;
-      rise_capacitance_range (0.005365, 0.005366);
-      fall_capacitance : 0.005365;
-      fall_capacitance_range (0.005365, 0.005365);
+      capacitance : 0.005401;
+      rise_capacitance : 0.005401;
+      rise_capacitance_range (0.0054, 0.005401);
+      fall_capacitance : 0.005401;
+      fall_capacitance_range (0.005401, 0.005401);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00189");
+          values ("-0.001839");
         }
         fall_power (scalar) {
-          values ("0.009688");
+          values ("0.009747");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005387;
-      rise_capacitance : 0.005387;
-      rise_capacitance_range (0.005304, 0.005387);
-      fall_capacitance : 0.005387;
-      fall_capacitance_range (0.005304, 0.005387);
+      capacitance : 0.005479;
+      rise_capacitance : 0.005478;
+      rise_capacitance_range (0.005415, 0.005541);
+      fall_capacitance : 0.005479;
+      fall_capacitance_range (0.005416, 0.005542);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0007649");
+          values ("-0.0008116");
         }
         fall_power (scalar) {
-          values ("0.008534");
+          values ("0.008687");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01529;
-      rise_capacitance : 0.01529;
-      rise_capacitance_range (0.009924, 0.01529);
-      fall_capacitance : 0.01529;
-      fall_capacitance_range (0.009925, 0.01529);
+      capacitance : 0.01172;
+      rise_capacitance : 0.01172;
+      rise_capacitance_range (0.009872, 0.01357);
+      fall_capacitance : 0.01172;
+      fall_capacitance_range (0.009872, 0.01357);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002393");
+          values ("-0.002914");
         }
         fall_power (scalar) {
-          values ("0.01945");
+          values ("0.0176");
         }
       }
     }

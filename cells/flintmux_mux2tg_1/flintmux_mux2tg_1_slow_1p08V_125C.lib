@@ -50,38 +50,38 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_1) {
-    area : 25.4016;
-    cell_leakage_power : 1369;
+    area : 21.7728;
+    cell_leakage_power : 1428;
     leakage_power () {
-      value : 716.1;
+      value : 808.6;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 986.4;
+      value : 1079;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1468;
+      value : 1561;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1654;
+      value : 1678;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1387;
+      value : 1412;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1738;
+      value : 1831;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1370;
+      value : 1394;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1636;
+      value : 1660;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2081, 0.2413, 0.3337, 0.551, 1.032", \
-            "0.242, 0.2757, 0.3676, 0.5849, 1.066", \
-            "0.3392, 0.3728, 0.4654, 0.6828, 1.165", \
-            "0.6009, 0.643, 0.7452, 0.9655, 1.447", \
-            "0.8103, 0.8641, 0.9836, 1.21, 1.692" \
+            "0.1855, 0.2125, 0.2876, 0.4633, 0.8523", \
+            "0.2196, 0.2467, 0.3218, 0.4974, 0.8865", \
+            "0.3175, 0.3445, 0.4195, 0.596, 0.9855", \
+            "0.5686, 0.604, 0.6895, 0.8692, 1.259", \
+            "0.766, 0.8117, 0.9142, 1.101, 1.491" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0556, 0.08403, 0.1895, 0.4881, 1.174", \
-            "0.05593, 0.08464, 0.1906, 0.488, 1.174", \
-            "0.05648, 0.08502, 0.1902, 0.4882, 1.174", \
-            "0.08073, 0.1081, 0.2053, 0.493, 1.175", \
-            "0.1118, 0.1419, 0.2325, 0.5033, 1.178" \
+            "0.04911, 0.07201, 0.1577, 0.3991, 0.9538", \
+            "0.04925, 0.07221, 0.158, 0.3992, 0.9539", \
+            "0.05012, 0.07291, 0.1583, 0.3992, 0.9539", \
+            "0.0769, 0.09883, 0.1758, 0.4057, 0.9553", \
+            "0.1087, 0.1334, 0.2056, 0.4186, 0.9596" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2283, 0.2671, 0.3559, 0.5398, 0.929", \
-            "0.2658, 0.3013, 0.3895, 0.5735, 0.9629", \
-            "0.3651, 0.4005, 0.4898, 0.6743, 1.064", \
-            "0.6244, 0.6673, 0.7674, 0.9587, 1.35", \
-            "0.8224, 0.8749, 0.991, 1.193, 1.587" \
+            "0.2123, 0.2432, 0.3188, 0.4756, 0.8076", \
+            "0.2475, 0.2771, 0.3526, 0.509, 0.8415", \
+            "0.3461, 0.3756, 0.4513, 0.6094, 0.9421", \
+            "0.5946, 0.6311, 0.7175, 0.8825, 1.217", \
+            "0.7817, 0.8266, 0.9281, 1.104, 1.441" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0619, 0.08696, 0.1685, 0.3868, 0.8998", \
-            "0.06214, 0.0873, 0.1699, 0.3869, 0.8997", \
-            "0.06268, 0.0877, 0.1696, 0.3871, 0.8997", \
-            "0.08636, 0.1116, 0.1892, 0.3973, 0.9023", \
-            "0.1158, 0.1433, 0.2186, 0.4147, 0.9106" \
+            "0.05705, 0.0781, 0.1477, 0.3342, 0.7712", \
+            "0.05714, 0.07827, 0.1479, 0.3347, 0.7712", \
+            "0.05777, 0.07888, 0.1487, 0.3349, 0.7713", \
+            "0.08323, 0.1041, 0.1693, 0.3464, 0.7748", \
+            "0.1136, 0.1364, 0.1998, 0.3653, 0.7836" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1971, 0.2296, 0.321, 0.538, 1.019", \
-            "0.2316, 0.2645, 0.3556, 0.5724, 1.054", \
-            "0.3327, 0.3655, 0.4569, 0.6742, 1.156", \
-            "0.5981, 0.6401, 0.742, 0.9621, 1.444", \
-            "0.8077, 0.8617, 0.9811, 1.207, 1.69" \
+            "0.1789, 0.2056, 0.2802, 0.4558, 0.8447", \
+            "0.2134, 0.2401, 0.3148, 0.4902, 0.8793", \
+            "0.3139, 0.3404, 0.415, 0.5913, 0.9809", \
+            "0.5669, 0.6023, 0.6877, 0.8674, 1.257", \
+            "0.7642, 0.8099, 0.9126, 1.099, 1.489" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05317, 0.08183, 0.1882, 0.4877, 1.174", \
-            "0.05375, 0.08198, 0.1885, 0.4876, 1.174", \
-            "0.05409, 0.08289, 0.1892, 0.4878, 1.174", \
-            "0.08069, 0.1079, 0.2054, 0.4928, 1.175", \
-            "0.1123, 0.1425, 0.2321, 0.5029, 1.178" \
+            "0.04778, 0.07082, 0.1569, 0.3989, 0.9537", \
+            "0.04795, 0.071, 0.1573, 0.3992, 0.9539", \
+            "0.04913, 0.07181, 0.1576, 0.399, 0.9539", \
+            "0.07702, 0.09893, 0.1756, 0.4058, 0.9554", \
+            "0.1091, 0.1339, 0.2058, 0.4187, 0.9599" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.239, 0.2768, 0.3656, 0.5485, 0.9385", \
-            "0.2749, 0.3105, 0.3987, 0.5827, 0.972", \
-            "0.3715, 0.4071, 0.4966, 0.6809, 1.071", \
-            "0.6273, 0.6702, 0.7702, 0.9615, 1.353", \
-            "0.8241, 0.8765, 0.9924, 1.194, 1.589" \
+            "0.2192, 0.2498, 0.3255, 0.4822, 0.8143", \
+            "0.2536, 0.2833, 0.3589, 0.5153, 0.8478", \
+            "0.3506, 0.3801, 0.4559, 0.614, 0.9467", \
+            "0.5965, 0.633, 0.7195, 0.8845, 1.219", \
+            "0.7828, 0.8276, 0.929, 1.105, 1.442" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06228, 0.08729, 0.1685, 0.3867, 0.8997", \
-            "0.06266, 0.08764, 0.1694, 0.3867, 0.8997", \
-            "0.06305, 0.08826, 0.1703, 0.3866, 0.8997", \
-            "0.08593, 0.1111, 0.1887, 0.3973, 0.9023", \
-            "0.1151, 0.1421, 0.2182, 0.4145, 0.9107" \
+            "0.05723, 0.07826, 0.1478, 0.3342, 0.7713", \
+            "0.05736, 0.07841, 0.1483, 0.3344, 0.7711", \
+            "0.05788, 0.07907, 0.1486, 0.3347, 0.7712", \
+            "0.08286, 0.1039, 0.1693, 0.3467, 0.7749", \
+            "0.113, 0.1359, 0.1995, 0.3653, 0.784" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1548, 0.1875, 0.2789, 0.4955, 0.9763", \
-            "0.1826, 0.215, 0.3062, 0.5229, 1.004", \
-            "0.2717, 0.3047, 0.3963, 0.6135, 1.095", \
-            "0.4637, 0.5067, 0.6107, 0.8331, 1.317", \
-            "0.6054, 0.6596, 0.7802, 1.008, 1.492" \
+            "0.1409, 0.1676, 0.2425, 0.4179, 0.8067", \
+            "0.1702, 0.1967, 0.2713, 0.4471, 0.8361", \
+            "0.2592, 0.2865, 0.3615, 0.5379, 0.9273", \
+            "0.4495, 0.487, 0.5742, 0.754, 1.145", \
+            "0.5894, 0.637, 0.742, 0.9282, 1.317" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04929, 0.07909, 0.1872, 0.4874, 1.174", \
-            "0.0488, 0.07904, 0.1881, 0.4877, 1.174", \
-            "0.05366, 0.08219, 0.189, 0.4878, 1.174", \
-            "0.08441, 0.1129, 0.2105, 0.499, 1.179", \
-            "0.1168, 0.1471, 0.2395, 0.5098, 1.186" \
+            "0.04512, 0.06896, 0.1563, 0.3989, 0.9536", \
+            "0.04489, 0.06898, 0.1566, 0.3991, 0.9538", \
+            "0.05036, 0.07301, 0.1579, 0.3993, 0.9539", \
+            "0.08553, 0.1076, 0.1812, 0.4097, 0.9582", \
+            "0.12, 0.1449, 0.2149, 0.4233, 0.9639" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.191, 0.2271, 0.3152, 0.4986, 0.8878", \
-            "0.2147, 0.2491, 0.3363, 0.5196, 0.9088", \
-            "0.3026, 0.3362, 0.4235, 0.6074, 0.9969", \
-            "0.494, 0.5372, 0.6385, 0.833, 1.23", \
-            "0.6318, 0.6841, 0.8005, 1.004, 1.401" \
+            "0.1792, 0.2094, 0.2849, 0.4418, 0.774", \
+            "0.2041, 0.2333, 0.3085, 0.4651, 0.7974", \
+            "0.2923, 0.3211, 0.3961, 0.5537, 0.8864", \
+            "0.4855, 0.5236, 0.6114, 0.777, 1.115", \
+            "0.6245, 0.671, 0.7743, 0.9488, 1.286" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05605, 0.08234, 0.1662, 0.3864, 0.8996", \
-            "0.05506, 0.0817, 0.1668, 0.386, 0.8997", \
-            "0.0573, 0.08255, 0.1665, 0.3864, 0.8996", \
-            "0.08842, 0.1147, 0.1944, 0.407, 0.9097", \
-            "0.1191, 0.1475, 0.2249, 0.423, 0.9219" \
+            "0.05356, 0.07527, 0.1464, 0.3339, 0.7711", \
+            "0.05296, 0.07484, 0.1464, 0.3342, 0.7712", \
+            "0.05598, 0.07672, 0.147, 0.3344, 0.7712", \
+            "0.09131, 0.1122, 0.1755, 0.3525, 0.7804", \
+            "0.1246, 0.1481, 0.2097, 0.371, 0.7897" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2666, 0.2999, 0.3917, 0.6094, 1.091", \
-            "0.2987, 0.3323, 0.4239, 0.641, 1.123", \
-            "0.403, 0.4367, 0.5295, 0.7467, 1.228", \
-            "0.6633, 0.6979, 0.7909, 1.006, 1.487", \
-            "0.851, 0.8882, 0.984, 1.202, 1.68" \
+            "0.2199, 0.2506, 0.3252, 0.5012, 0.891", \
+            "0.2561, 0.283, 0.3578, 0.5335, 0.9228", \
+            "0.3587, 0.3858, 0.4609, 0.6378, 1.027", \
+            "0.5877, 0.6155, 0.6908, 0.8663, 1.254", \
+            "0.7484, 0.7779, 0.8552, 1.032, 1.42" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05635, 0.08474, 0.1899, 0.4881, 1.174", \
-            "0.05697, 0.08529, 0.1907, 0.4882, 1.174", \
-            "0.05678, 0.08519, 0.1908, 0.4882, 1.174", \
-            "0.06093, 0.08805, 0.191, 0.4851, 1.173", \
-            "0.06898, 0.0951, 0.196, 0.4874, 1.169" \
+            "0.04992, 0.07268, 0.158, 0.3992, 0.9536", \
+            "0.05003, 0.07287, 0.1582, 0.3993, 0.9538", \
+            "0.05028, 0.0729, 0.1583, 0.3993, 0.9539", \
+            "0.05389, 0.07565, 0.1588, 0.3969, 0.9518", \
+            "0.06085, 0.08136, 0.1626, 0.3994, 0.9504" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2734, 0.3086, 0.3973, 0.5819, 0.9717", \
-            "0.3069, 0.3424, 0.4304, 0.6145, 1.004", \
-            "0.4092, 0.4448, 0.5342, 0.7183, 1.108", \
-            "0.6727, 0.7082, 0.7967, 0.9777, 1.364", \
-            "0.8736, 0.9108, 1.002, 1.186, 1.572" \
+            "0.233, 0.2625, 0.3379, 0.4952, 0.8285", \
+            "0.2666, 0.2962, 0.3715, 0.528, 0.8605", \
+            "0.3671, 0.3967, 0.4724, 0.6305, 0.9631", \
+            "0.6008, 0.6304, 0.7057, 0.8619, 1.191", \
+            "0.7756, 0.8064, 0.8834, 1.041, 1.372" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06233, 0.08755, 0.169, 0.3868, 0.8997", \
-            "0.0626, 0.08772, 0.1693, 0.3868, 0.8996", \
-            "0.06267, 0.08805, 0.17, 0.387, 0.8997", \
-            "0.0637, 0.08851, 0.1683, 0.3811, 0.8962", \
-            "0.07002, 0.09412, 0.173, 0.3852, 0.8907" \
+            "0.05727, 0.07847, 0.1481, 0.3342, 0.7713", \
+            "0.05737, 0.07857, 0.1483, 0.3347, 0.7712", \
+            "0.05732, 0.07852, 0.1482, 0.3345, 0.7712", \
+            "0.05861, 0.0793, 0.1477, 0.3304, 0.7673", \
+            "0.06389, 0.08398, 0.1514, 0.3341, 0.7662" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2666, 0.2999, 0.3917, 0.6094, 1.091", \
-            "0.2987, 0.3323, 0.4239, 0.641, 1.123", \
-            "0.403, 0.4367, 0.5295, 0.7467, 1.228", \
-            "0.6633, 0.6979, 0.7909, 1.006, 1.487", \
-            "0.851, 0.8882, 0.984, 1.202, 1.68" \
+            "0.2199, 0.2506, 0.3252, 0.5012, 0.891", \
+            "0.2561, 0.283, 0.3578, 0.5335, 0.9228", \
+            "0.3587, 0.3858, 0.4609, 0.6378, 1.027", \
+            "0.5877, 0.6155, 0.6908, 0.8663, 1.254", \
+            "0.7484, 0.7779, 0.8552, 1.032, 1.42" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05635, 0.08474, 0.1899, 0.4881, 1.174", \
-            "0.05697, 0.08529, 0.1907, 0.4882, 1.174", \
-            "0.05678, 0.08519, 0.1908, 0.4882, 1.174", \
-            "0.08441, 0.1129, 0.2105, 0.499, 1.179", \
-            "0.1168, 0.1471, 0.2395, 0.5098, 1.186" \
+            "0.04992, 0.07268, 0.158, 0.3992, 0.9536", \
+            "0.05003, 0.07287, 0.1582, 0.3993, 0.9538", \
+            "0.05036, 0.07301, 0.1583, 0.3993, 0.9539", \
+            "0.08553, 0.1076, 0.1812, 0.4097, 0.9582", \
+            "0.12, 0.1449, 0.2149, 0.4233, 0.9639" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2734, 0.3086, 0.3973, 0.5819, 0.9717", \
-            "0.3069, 0.3424, 0.4304, 0.6145, 1.004", \
-            "0.4092, 0.4448, 0.5342, 0.7183, 1.108", \
-            "0.6727, 0.7082, 0.7967, 0.9777, 1.364", \
-            "0.8736, 0.9108, 1.002, 1.186, 1.572" \
+            "0.233, 0.2625, 0.3379, 0.4952, 0.8285", \
+            "0.2666, 0.2962, 0.3715, 0.528, 0.8605", \
+            "0.3671, 0.3967, 0.4724, 0.6305, 0.9631", \
+            "0.6008, 0.6304, 0.7057, 0.8619, 1.191", \
+            "0.7756, 0.8064, 0.8834, 1.041, 1.372" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06233, 0.08755, 0.169, 0.3868, 0.8997", \
-            "0.0626, 0.08772, 0.1693, 0.3868, 0.8997", \
-            "0.06267, 0.08805, 0.17, 0.387, 0.8997", \
-            "0.08842, 0.1147, 0.1944, 0.407, 0.9097", \
-            "0.1191, 0.1475, 0.2249, 0.423, 0.9219" \
+            "0.05727, 0.07847, 0.1481, 0.3342, 0.7713", \
+            "0.05737, 0.07857, 0.1483, 0.3347, 0.7712", \
+            "0.05732, 0.07852, 0.1482, 0.3345, 0.7712", \
+            "0.09131, 0.1122, 0.1755, 0.3525, 0.7804", \
+            "0.1246, 0.1481, 0.2097, 0.371, 0.7897" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007328, 0.009214, 0.00949, 0.009694, 0.009774", \
-            "0.008866, 0.008986, 0.009214, 0.009379, 0.009455", \
-            "0.008753, 0.008846, 0.009044, 0.009225, 0.009344", \
-            "0.009371, 0.009382, 0.009479, 0.009649, 0.00981", \
-            "0.01076, 0.0107, 0.0107, 0.01081, 0.01096" \
+            "0.00762, 0.008559, 0.008846, 0.009063, 0.009176", \
+            "0.0082, 0.00834, 0.008611, 0.008771, 0.008859", \
+            "0.008069, 0.008163, 0.008372, 0.008559, 0.008702", \
+            "0.008746, 0.008744, 0.008826, 0.009005, 0.009183", \
+            "0.01023, 0.01014, 0.01011, 0.01021, 0.01037" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.009963, 0.01472, 0.0149, 0.01494, 0.01498", \
-            "0.01425, 0.01438, 0.01463, 0.01476, 0.01481", \
-            "0.01419, 0.01429, 0.01454, 0.01472, 0.01482", \
-            "0.01483, 0.01482, 0.01492, 0.01511, 0.01527", \
-            "0.01618, 0.01609, 0.01608, 0.01621, 0.01637" \
+            "0.01104, 0.01425, 0.01457, 0.01463, 0.0144", \
+            "0.01387, 0.01403, 0.01431, 0.0144, 0.01439", \
+            "0.01377, 0.01386, 0.01412, 0.01435, 0.01448", \
+            "0.01448, 0.01446, 0.01454, 0.01475, 0.01494", \
+            "0.01594, 0.01581, 0.01576, 0.01588, 0.01606" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004479, 0.005147, 0.00542, 0.005617, 0.005697", \
-            "0.004787, 0.004929, 0.005177, 0.005342, 0.005413", \
-            "0.004653, 0.004751, 0.004948, 0.00514, 0.005257", \
-            "0.005255, 0.005267, 0.005367, 0.005537, 0.005697", \
-            "0.00664, 0.006585, 0.006588, 0.006699, 0.006848" \
+            "0.005321, 0.005809, 0.006104, 0.006309, 0.00643", \
+            "0.005429, 0.005577, 0.005859, 0.006042, 0.006125", \
+            "0.005271, 0.005368, 0.005581, 0.005779, 0.005919", \
+            "0.005932, 0.005929, 0.006014, 0.006193, 0.006372", \
+            "0.007408, 0.007323, 0.007294, 0.007397, 0.007554" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01272, 0.01878, 0.019, 0.01847, 0.01908", \
-            "0.01831, 0.01849, 0.01868, 0.01861, 0.01887", \
-            "0.01825, 0.01836, 0.0186, 0.01878, 0.0189", \
-            "0.01888, 0.01888, 0.01898, 0.01918, 0.01933", \
-            "0.02024, 0.02015, 0.02014, 0.02027, 0.02042" \
+            "0.01303, 0.01703, 0.01736, 0.01749, 0.0172", \
+            "0.01666, 0.01684, 0.01712, 0.01702, 0.01693", \
+            "0.01656, 0.01665, 0.01691, 0.01714, 0.01727", \
+            "0.01725, 0.01723, 0.01731, 0.01752, 0.01771", \
+            "0.01871, 0.01858, 0.01853, 0.01865, 0.01883" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004112, 0.00452, 0.004894, 0.005053, 0.005045", \
-            "0.003241, 0.003413, 0.003585, 0.003715, 0.003733", \
-            "0.002677, 0.002802, 0.003067, 0.003268, 0.003368", \
-            "0.004021, 0.004052, 0.004187, 0.004377, 0.004528", \
-            "0.006866, 0.006831, 0.006886, 0.007027, 0.007177" \
+            "0.004796, 0.005148, 0.005467, 0.005682, 0.005699", \
+            "0.004027, 0.004214, 0.004508, 0.004556, 0.004597", \
+            "0.003579, 0.003697, 0.003947, 0.004207, 0.004331", \
+            "0.005047, 0.005054, 0.005172, 0.00537, 0.005542", \
+            "0.007993, 0.007904, 0.007918, 0.00806, 0.008217" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01929, 0.0213, 0.02182, 0.02228, 0.02163", \
-            "0.02012, 0.02033, 0.02052, 0.02039, 0.02059", \
-            "0.01976, 0.0199, 0.02021, 0.02039, 0.02044", \
-            "0.02111, 0.02114, 0.02129, 0.0215, 0.02164", \
-            "0.02387, 0.0238, 0.02385, 0.02402, 0.02417" \
+            "0.0185, 0.02021, 0.02053, 0.02097, 0.02094", \
+            "0.01909, 0.01933, 0.01963, 0.01939, 0.01936", \
+            "0.01881, 0.01893, 0.01919, 0.01946, 0.01955", \
+            "0.02028, 0.02027, 0.02039, 0.02062, 0.02079", \
+            "0.02314, 0.02301, 0.02301, 0.02317, 0.02334" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02458, 0.02511, 0.02491, 0.0256, 0.02536", \
-            "0.02452, 0.02461, 0.02468, 0.02485, 0.02495", \
-            "0.02492, 0.02503, 0.02518, 0.02538, 0.02548", \
-            "0.02646, 0.02654, 0.02672, 0.0269, 0.02702", \
-            "0.0288, 0.02885, 0.029, 0.02918, 0.02929" \
+            "0.01735, 0.02209, 0.02216, 0.0228, 0.02186", \
+            "0.02164, 0.02176, 0.02194, 0.02209, 0.02197", \
+            "0.02198, 0.02208, 0.02231, 0.02256, 0.02259", \
+            "0.02358, 0.02366, 0.02385, 0.02405, 0.02418", \
+            "0.02599, 0.02605, 0.02621, 0.02641, 0.02655" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01421, 0.01464, 0.01486, 0.01515, 0.01528", \
-            "0.01433, 0.01447, 0.01459, 0.01475, 0.01486", \
-            "0.01446, 0.01459, 0.01481, 0.01499, 0.01509", \
-            "0.01598, 0.01607, 0.01627, 0.01646, 0.01658", \
-            "0.01847, 0.01852, 0.0187, 0.0189, 0.01903" \
+            "0.007125, 0.01158, 0.01182, 0.01208, 0.01229", \
+            "0.01118, 0.01133, 0.01157, 0.01162, 0.01175", \
+            "0.01135, 0.01148, 0.01173, 0.01192, 0.01205", \
+            "0.01299, 0.01308, 0.0133, 0.01353, 0.01367", \
+            "0.01557, 0.01563, 0.01582, 0.01604, 0.0162" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01435, 0.01482, 0.0149, 0.01532, 0.0152", \
-            "0.01388, 0.01401, 0.01413, 0.01428, 0.01434", \
-            "0.0138, 0.01391, 0.01412, 0.01432, 0.01442", \
-            "0.01524, 0.0153, 0.01545, 0.01564, 0.01577", \
-            "0.01783, 0.01784, 0.01794, 0.0181, 0.01823" \
+            "0.01107, 0.01362, 0.01381, 0.01424, 0.01378", \
+            "0.01283, 0.01299, 0.01322, 0.01332, 0.01328", \
+            "0.01278, 0.01289, 0.01313, 0.01338, 0.01346", \
+            "0.01431, 0.01436, 0.01451, 0.01471, 0.01486", \
+            "0.01699, 0.01698, 0.01706, 0.01724, 0.01739" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01675, 0.01797, 0.01834, 0.01872, 0.01845", \
-            "0.01723, 0.0174, 0.01756, 0.01757, 0.01773", \
-            "0.01711, 0.01724, 0.01751, 0.01769, 0.01776", \
-            "0.01855, 0.0186, 0.01878, 0.01898, 0.01911", \
-            "0.02117, 0.02116, 0.02128, 0.02146, 0.0216" \
+            "0.01281, 0.0159, 0.01618, 0.01653, 0.01662", \
+            "0.01514, 0.01533, 0.0156, 0.01551, 0.01555", \
+            "0.01508, 0.01521, 0.01546, 0.01569, 0.0158", \
+            "0.01664, 0.01667, 0.01685, 0.01707, 0.01723", \
+            "0.01935, 0.01932, 0.01941, 0.01961, 0.01977" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005033;
-      rise_capacitance : 0.005033;
-      rise_capacitance_range (0.005032, 0.005033);
-      fall_capacitance : 0.005034;
-      fall_capacitance_range (0.005033, 0.005034);
+      capacitance : 0.005069;
+      rise_capacitance : 0.005069;
+      rise_capacitance_range (0.005069, 0.005069);
+      fall_capacitance : 0.005069;
+      fall_capacitance_range (0.005069, 0.005069);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001063");
+          values ("-0.001022");
         }
         fall_power (scalar) {
-          values ("0.006145");
+          values ("0.006193");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005055;
-      rise_capacitance : 0.005054;
-      rise_capacitance_range (0.004971, 0.005054);
-      fall_capacitance : 0.005055;
-      fall_capacitance_range (0.004972, 0.005055);
+      capacitance : 0.005147;
+      rise_capacitance : 0.005147;
+      rise_capacitance_range (0.005084, 0.00521);
+      fall_capacitance : 0.005147;
+      fall_capacitance_range (0.005084, 0.00521);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003266");
+          values ("-0.0003512");
         }
         fall_power (scalar) {
-          values ("0.005386");
+          values ("0.005496");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01463;
-      rise_capacitance : 0.01463;
-      rise_capacitance_range (0.009565, 0.01463);
-      fall_capacitance : 0.01463;
-      fall_capacitance_range (0.009566, 0.01463);
+      capacitance : 0.01121;
+      rise_capacitance : 0.01121;
+      rise_capacitance_range (0.009513, 0.01291);
+      fall_capacitance : 0.01121;
+      fall_capacitance_range (0.009513, 0.01291);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001163");
+          values ("-0.001541");
         }
         fall_power (scalar) {
-          values ("0.01274");
+          values ("0.01147");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_1) {
-    area : 25.4016;
-    cell_leakage_power : 212.9;
+    area : 21.7728;
+    cell_leakage_power : 223.3;
     leakage_power () {
-      value : 183.2;
+      value : 196.3;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 195.8;
+      value : 208.9;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 256.7;
+      value : 269.8;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 219.6;
+      value : 227.4;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 228;
+      value : 235.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 268.4;
+      value : 281.5;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 180.3;
+      value : 188.1;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 170.9;
+      value : 178.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1275, 0.1489, 0.2079, 0.3461, 0.654", \
-            "0.16, 0.1814, 0.2406, 0.3798, 0.6875", \
-            "0.2423, 0.2646, 0.3244, 0.4639, 0.7718", \
-            "0.4227, 0.4533, 0.5242, 0.6672, 0.9754", \
-            "0.5584, 0.5972, 0.6836, 0.8341, 1.142" \
+            "0.1142, 0.1315, 0.1795, 0.2917, 0.5385", \
+            "0.147, 0.1642, 0.2122, 0.325, 0.5735", \
+            "0.2281, 0.2463, 0.2954, 0.4083, 0.6572", \
+            "0.3993, 0.4252, 0.4853, 0.6021, 0.851", \
+            "0.527, 0.5596, 0.6344, 0.76, 1.009" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03497, 0.05324, 0.1218, 0.3151, 0.7594", \
-            "0.03508, 0.05342, 0.1225, 0.3156, 0.7595", \
-            "0.0385, 0.05653, 0.1236, 0.3156, 0.7594", \
-            "0.06097, 0.08016, 0.1411, 0.3219, 0.7611", \
-            "0.08411, 0.1073, 0.1671, 0.3338, 0.764" \
+            "0.03081, 0.04563, 0.1012, 0.2574, 0.6163", \
+            "0.03084, 0.0457, 0.1013, 0.2576, 0.6165", \
+            "0.03517, 0.04953, 0.1032, 0.258, 0.6165", \
+            "0.05882, 0.07441, 0.1224, 0.2657, 0.6189", \
+            "0.08274, 0.1014, 0.1501, 0.2802, 0.6227" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.145, 0.1673, 0.2222, 0.333, 0.5656", \
-            "0.1774, 0.1997, 0.2547, 0.3664, 0.599", \
-            "0.262, 0.285, 0.341, 0.4535, 0.6864", \
-            "0.4367, 0.4668, 0.5347, 0.6557, 0.8914", \
-            "0.5622, 0.5992, 0.6807, 0.8126, 1.052" \
+            "0.1345, 0.1532, 0.2002, 0.2954, 0.4931", \
+            "0.1668, 0.1854, 0.2324, 0.3279, 0.5269", \
+            "0.2494, 0.2689, 0.3169, 0.4134, 0.6131", \
+            "0.4156, 0.4413, 0.5004, 0.6052, 0.8075", \
+            "0.5345, 0.566, 0.6376, 0.7532, 0.9589" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03862, 0.05414, 0.1039, 0.2346, 0.5418", \
-            "0.03884, 0.05452, 0.1048, 0.2354, 0.542", \
-            "0.04213, 0.05736, 0.1058, 0.2359, 0.5418", \
-            "0.06397, 0.08069, 0.1277, 0.2495, 0.5474", \
-            "0.08722, 0.1064, 0.1538, 0.2675, 0.5549" \
+            "0.03567, 0.04871, 0.09127, 0.2033, 0.4658", \
+            "0.03571, 0.04886, 0.0915, 0.2034, 0.4659", \
+            "0.03977, 0.05263, 0.09365, 0.2045, 0.4661", \
+            "0.06256, 0.07645, 0.1159, 0.2186, 0.4724", \
+            "0.08642, 0.1023, 0.1427, 0.2378, 0.4808" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1207, 0.1415, 0.1999, 0.3378, 0.6456", \
-            "0.1542, 0.1751, 0.2337, 0.3726, 0.6803", \
-            "0.2395, 0.2615, 0.321, 0.4603, 0.7682", \
-            "0.4211, 0.4518, 0.5228, 0.6655, 0.9738", \
-            "0.5567, 0.5956, 0.6822, 0.8326, 1.141" \
+            "0.11, 0.127, 0.1748, 0.2868, 0.5336", \
+            "0.1435, 0.1604, 0.2082, 0.3208, 0.5692", \
+            "0.2264, 0.2446, 0.2935, 0.4063, 0.6553", \
+            "0.3982, 0.4241, 0.4843, 0.6011, 0.8501", \
+            "0.5257, 0.5584, 0.6333, 0.7589, 1.008" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03335, 0.05185, 0.1209, 0.3149, 0.759", \
-            "0.03364, 0.05238, 0.1213, 0.3152, 0.7594", \
-            "0.03785, 0.05577, 0.1227, 0.3155, 0.7594", \
-            "0.06119, 0.08042, 0.1409, 0.3217, 0.7612", \
-            "0.08455, 0.1075, 0.1672, 0.3335, 0.764" \
+            "0.02993, 0.04488, 0.1007, 0.2573, 0.6163", \
+            "0.03003, 0.04505, 0.1009, 0.2575, 0.6165", \
+            "0.03486, 0.04926, 0.1031, 0.2578, 0.6164", \
+            "0.05909, 0.07463, 0.1223, 0.2657, 0.6191", \
+            "0.08314, 0.1018, 0.1502, 0.2801, 0.6228" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1511, 0.1734, 0.2284, 0.339, 0.5716", \
-            "0.1828, 0.2051, 0.2603, 0.3718, 0.6044", \
-            "0.2653, 0.2883, 0.3442, 0.4566, 0.6895", \
-            "0.4381, 0.4681, 0.5359, 0.6568, 0.8925", \
-            "0.563, 0.5999, 0.6813, 0.813, 1.052" \
+            "0.1388, 0.1574, 0.2044, 0.2997, 0.4982", \
+            "0.1705, 0.1891, 0.2361, 0.3316, 0.531", \
+            "0.2517, 0.2712, 0.3192, 0.4157, 0.6153", \
+            "0.4165, 0.4421, 0.5011, 0.6059, 0.8084", \
+            "0.5349, 0.5664, 0.6378, 0.7533, 0.959" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03869, 0.05428, 0.1037, 0.2344, 0.5418", \
-            "0.03887, 0.05456, 0.1042, 0.2353, 0.5418", \
-            "0.04214, 0.05741, 0.106, 0.2355, 0.5419", \
-            "0.06347, 0.08024, 0.1275, 0.2493, 0.5475", \
-            "0.08642, 0.1056, 0.1533, 0.2672, 0.5549" \
+            "0.03569, 0.04878, 0.09122, 0.2033, 0.4658", \
+            "0.03576, 0.04887, 0.09159, 0.2035, 0.4658", \
+            "0.03975, 0.05262, 0.09368, 0.2043, 0.4661", \
+            "0.06208, 0.07609, 0.1157, 0.2188, 0.4727", \
+            "0.08585, 0.1018, 0.1425, 0.2378, 0.4809" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09508, 0.1159, 0.1744, 0.3126, 0.6204", \
-            "0.1242, 0.1446, 0.2029, 0.3414, 0.6489", \
-            "0.1925, 0.215, 0.2761, 0.4162, 0.7239", \
-            "0.3181, 0.3488, 0.4202, 0.5638, 0.8734", \
-            "0.408, 0.4463, 0.5319, 0.6831, 0.9924" \
+            "0.08705, 0.1041, 0.152, 0.2639, 0.5111", \
+            "0.1169, 0.1336, 0.1812, 0.2936, 0.5415", \
+            "0.1851, 0.2038, 0.2536, 0.3671, 0.6158", \
+            "0.3096, 0.3364, 0.3977, 0.514, 0.7629", \
+            "0.3991, 0.4322, 0.5075, 0.6329, 0.8818" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03072, 0.05004, 0.1203, 0.3149, 0.759", \
-            "0.03033, 0.05015, 0.1207, 0.315, 0.7594", \
-            "0.03806, 0.0571, 0.1255, 0.316, 0.7594", \
-            "0.06283, 0.08244, 0.1437, 0.3254, 0.7649", \
-            "0.08664, 0.1092, 0.1698, 0.3384, 0.7686" \
+            "0.02812, 0.04358, 0.1002, 0.2572, 0.6162", \
+            "0.02789, 0.04352, 0.1004, 0.2574, 0.6164", \
+            "0.03682, 0.05122, 0.1051, 0.2588, 0.6164", \
+            "0.06406, 0.08002, 0.1267, 0.2677, 0.6213", \
+            "0.08956, 0.108, 0.1566, 0.2841, 0.6262" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1198, 0.1416, 0.1959, 0.3067, 0.5383", \
-            "0.1446, 0.1657, 0.2196, 0.3306, 0.5633", \
-            "0.2144, 0.2374, 0.2948, 0.4077, 0.6406", \
-            "0.3408, 0.3707, 0.4386, 0.5601, 0.7981", \
-            "0.4336, 0.4698, 0.5507, 0.6831, 0.923" \
+            "0.113, 0.1316, 0.1784, 0.2736, 0.4715", \
+            "0.1388, 0.1569, 0.2034, 0.2988, 0.4979", \
+            "0.2092, 0.2289, 0.2781, 0.3753, 0.5749", \
+            "0.338, 0.3645, 0.4245, 0.5285, 0.7311", \
+            "0.4331, 0.4648, 0.5374, 0.6526, 0.8572" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03441, 0.05061, 0.102, 0.2342, 0.5418", \
-            "0.03355, 0.05025, 0.1023, 0.2343, 0.5419", \
-            "0.04075, 0.05749, 0.1078, 0.236, 0.5421", \
-            "0.06451, 0.08205, 0.1305, 0.2538, 0.5551", \
-            "0.08751, 0.1075, 0.1579, 0.2732, 0.5612" \
+            "0.03309, 0.0466, 0.09015, 0.203, 0.4658", \
+            "0.03247, 0.04629, 0.09011, 0.2033, 0.4658", \
+            "0.0405, 0.05367, 0.09579, 0.2052, 0.466", \
+            "0.06752, 0.08204, 0.1206, 0.2215, 0.4767", \
+            "0.09265, 0.1091, 0.1506, 0.2432, 0.4845" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.165, 0.1869, 0.246, 0.3843, 0.6929", \
-            "0.1978, 0.2192, 0.2781, 0.417, 0.7246", \
-            "0.2864, 0.308, 0.3674, 0.5068, 0.8146", \
-            "0.4578, 0.4808, 0.5414, 0.6806, 0.9862", \
-            "0.5765, 0.6019, 0.665, 0.8058, 1.113" \
+            "0.1394, 0.1568, 0.2045, 0.3168, 0.5641", \
+            "0.1721, 0.1893, 0.2372, 0.3496, 0.5981", \
+            "0.2551, 0.2722, 0.32, 0.433, 0.682", \
+            "0.4026, 0.421, 0.4698, 0.5824, 0.8301", \
+            "0.5036, 0.5237, 0.5742, 0.6881, 0.9367" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03565, 0.05398, 0.1221, 0.3152, 0.7592", \
-            "0.03585, 0.05407, 0.1226, 0.3154, 0.7595", \
-            "0.03607, 0.05456, 0.1228, 0.3156, 0.7593", \
-            "0.04117, 0.05854, 0.1246, 0.3145, 0.7566", \
-            "0.04841, 0.06538, 0.1293, 0.3172, 0.7574" \
+            "0.03146, 0.04619, 0.1014, 0.2575, 0.6161", \
+            "0.03154, 0.04627, 0.1016, 0.2577, 0.6164", \
+            "0.03156, 0.04605, 0.1016, 0.2578, 0.6164", \
+            "0.03635, 0.05005, 0.1034, 0.2572, 0.6142", \
+            "0.04254, 0.05558, 0.1068, 0.2596, 0.6159" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1691, 0.1913, 0.2461, 0.3574, 0.5903", \
-            "0.2022, 0.2243, 0.2791, 0.39, 0.6228", \
-            "0.2893, 0.3115, 0.3667, 0.4789, 0.7116", \
-            "0.469, 0.4917, 0.5474, 0.6589, 0.8887", \
-            "0.6, 0.6244, 0.6826, 0.7963, 1.029" \
+            "0.1452, 0.1638, 0.2106, 0.3061, 0.5042", \
+            "0.1784, 0.1969, 0.2438, 0.339, 0.5385", \
+            "0.2605, 0.2785, 0.3251, 0.4211, 0.6209", \
+            "0.4165, 0.4354, 0.4826, 0.5784, 0.7765", \
+            "0.5301, 0.5502, 0.5991, 0.6964, 0.8963" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03873, 0.05449, 0.104, 0.2346, 0.5418", \
-            "0.03889, 0.05478, 0.1042, 0.2347, 0.5418", \
-            "0.03795, 0.05433, 0.1045, 0.2354, 0.5418", \
-            "0.04131, 0.05655, 0.1052, 0.2332, 0.536", \
-            "0.04725, 0.0623, 0.1101, 0.2374, 0.5397" \
+            "0.03569, 0.04889, 0.09142, 0.2033, 0.4657", \
+            "0.03572, 0.04892, 0.09165, 0.2038, 0.4659", \
+            "0.03461, 0.04782, 0.09093, 0.2032, 0.4659", \
+            "0.03786, 0.05067, 0.09229, 0.2028, 0.4619", \
+            "0.04295, 0.05534, 0.096, 0.2057, 0.4655" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.165, 0.1869, 0.246, 0.3843, 0.6929", \
-            "0.1978, 0.2192, 0.2781, 0.417, 0.7246", \
-            "0.2864, 0.308, 0.3674, 0.5068, 0.8146", \
-            "0.4578, 0.4808, 0.5414, 0.6806, 0.9862", \
-            "0.5765, 0.6019, 0.665, 0.8058, 1.113" \
+            "0.1394, 0.1568, 0.2045, 0.3168, 0.5641", \
+            "0.1721, 0.1893, 0.2372, 0.3496, 0.5981", \
+            "0.2551, 0.2722, 0.32, 0.433, 0.682", \
+            "0.4026, 0.421, 0.4698, 0.5824, 0.8301", \
+            "0.5036, 0.5237, 0.5742, 0.6881, 0.9367" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03565, 0.05398, 0.1221, 0.3152, 0.7592", \
-            "0.03585, 0.05407, 0.1226, 0.3154, 0.7595", \
-            "0.03806, 0.0571, 0.1255, 0.316, 0.7594", \
-            "0.06283, 0.08244, 0.1437, 0.3254, 0.7649", \
-            "0.08664, 0.1092, 0.1698, 0.3384, 0.7686" \
+            "0.03146, 0.04619, 0.1014, 0.2575, 0.6162", \
+            "0.03154, 0.04627, 0.1016, 0.2577, 0.6164", \
+            "0.03682, 0.05122, 0.1051, 0.2588, 0.6164", \
+            "0.06406, 0.08002, 0.1267, 0.2677, 0.6213", \
+            "0.08956, 0.108, 0.1566, 0.2841, 0.6262" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1691, 0.1913, 0.2461, 0.3574, 0.5903", \
-            "0.2022, 0.2243, 0.2791, 0.39, 0.6228", \
-            "0.2893, 0.3115, 0.3667, 0.4789, 0.7116", \
-            "0.469, 0.4917, 0.5474, 0.6589, 0.8887", \
-            "0.6, 0.6244, 0.6826, 0.7963, 1.029" \
+            "0.1452, 0.1638, 0.2106, 0.3061, 0.5042", \
+            "0.1784, 0.1969, 0.2438, 0.339, 0.5385", \
+            "0.2605, 0.2785, 0.3251, 0.4211, 0.6209", \
+            "0.4165, 0.4354, 0.4826, 0.5784, 0.7765", \
+            "0.5301, 0.5502, 0.5991, 0.6964, 0.8963" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03873, 0.05449, 0.104, 0.2346, 0.5418", \
-            "0.03889, 0.05478, 0.1042, 0.2347, 0.5419", \
-            "0.04075, 0.05749, 0.1078, 0.236, 0.5421", \
-            "0.06451, 0.08205, 0.1305, 0.2538, 0.5551", \
-            "0.08751, 0.1075, 0.1579, 0.2732, 0.5612" \
+            "0.03569, 0.04889, 0.09142, 0.2033, 0.4658", \
+            "0.03572, 0.04892, 0.09165, 0.2038, 0.4659", \
+            "0.0405, 0.05367, 0.09579, 0.2052, 0.466", \
+            "0.06752, 0.08204, 0.1206, 0.2215, 0.4767", \
+            "0.09265, 0.1091, 0.1506, 0.2432, 0.4845" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01092, 0.01116, 0.01156, 0.01173, 0.01189", \
-            "0.01076, 0.01089, 0.0112, 0.01133, 0.01145", \
-            "0.01084, 0.01092, 0.01113, 0.0114, 0.01159", \
-            "0.01303, 0.01296, 0.01297, 0.01313, 0.01332", \
-            "0.01691, 0.01669, 0.01653, 0.01656, 0.0167" \
+            "0.01018, 0.01039, 0.01077, 0.01104, 0.01111", \
+            "0.009939, 0.01009, 0.01042, 0.01069, 0.01064", \
+            "0.01002, 0.01009, 0.0103, 0.01061, 0.01087", \
+            "0.01238, 0.01227, 0.01224, 0.01239, 0.0126", \
+            "0.01648, 0.01618, 0.01594, 0.01592, 0.01605" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01729, 0.01816, 0.01856, 0.01868, 0.01795", \
-            "0.01771, 0.01789, 0.01818, 0.01841, 0.01849", \
-            "0.0179, 0.01796, 0.0182, 0.01852, 0.01863", \
-            "0.02024, 0.02012, 0.02013, 0.02032, 0.02051", \
-            "0.02422, 0.02393, 0.02373, 0.02379, 0.02395" \
+            "0.01717, 0.01767, 0.01807, 0.01831, 0.01843", \
+            "0.01723, 0.01737, 0.01775, 0.01799, 0.01818", \
+            "0.01741, 0.01745, 0.01769, 0.01805, 0.01821", \
+            "0.01994, 0.01976, 0.01972, 0.0199, 0.02013", \
+            "0.02413, 0.02374, 0.02345, 0.02346, 0.02363" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005851, 0.006037, 0.006372, 0.00661, 0.00676", \
-            "0.005615, 0.005754, 0.00608, 0.006228, 0.006336", \
-            "0.005662, 0.005735, 0.005957, 0.006241, 0.006423", \
-            "0.007838, 0.007763, 0.007777, 0.007941, 0.008134", \
-            "0.01171, 0.0115, 0.01134, 0.01137, 0.01151" \
+            "0.006674, 0.006886, 0.007264, 0.007534, 0.007631", \
+            "0.006394, 0.006562, 0.00687, 0.00716, 0.007152", \
+            "0.006447, 0.006516, 0.006735, 0.007034, 0.007303", \
+            "0.008793, 0.008679, 0.008652, 0.008801, 0.009016", \
+            "0.01288, 0.01259, 0.01235, 0.01233, 0.01247" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02195, 0.02332, 0.02358, 0.02384, 0.02383", \
-            "0.02286, 0.02303, 0.0233, 0.02346, 0.0235", \
-            "0.02302, 0.02309, 0.02333, 0.0236, 0.02378", \
-            "0.02535, 0.02524, 0.02525, 0.02544, 0.02564", \
-            "0.02933, 0.02905, 0.02885, 0.02891, 0.02907" \
+            "0.02057, 0.02126, 0.02165, 0.0219, 0.02182", \
+            "0.02078, 0.02094, 0.02131, 0.02152, 0.02155", \
+            "0.02095, 0.02098, 0.02123, 0.02158, 0.02173", \
+            "0.02345, 0.02328, 0.02324, 0.02343, 0.02366", \
+            "0.02766, 0.02727, 0.02698, 0.02699, 0.02716" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004678, 0.004973, 0.005386, 0.005639, 0.005428", \
-            "0.003313, 0.003515, 0.003872, 0.004042, 0.004089", \
-            "0.003312, 0.003421, 0.003678, 0.004014, 0.004176", \
-            "0.007813, 0.007762, 0.007839, 0.008034, 0.008227", \
-            "0.01546, 0.01527, 0.01519, 0.01529, 0.01545" \
+            "0.005511, 0.00582, 0.00627, 0.006521, 0.006352", \
+            "0.004364, 0.004576, 0.00491, 0.005189, 0.005205", \
+            "0.004501, 0.004591, 0.004849, 0.005179, 0.005394", \
+            "0.009222, 0.009106, 0.00913, 0.009322, 0.009532", \
+            "0.0171, 0.01676, 0.01658, 0.01664, 0.01681" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02562, 0.02626, 0.02672, 0.02683, 0.02531", \
-            "0.02472, 0.02496, 0.02513, 0.02534, 0.02535", \
-            "0.02499, 0.02512, 0.02542, 0.02582, 0.02588", \
-            "0.0297, 0.02961, 0.0297, 0.02993, 0.03012", \
-            "0.03739, 0.03713, 0.03703, 0.03718, 0.03736" \
+            "0.02437, 0.02481, 0.02531, 0.0255, 0.02471", \
+            "0.02351, 0.02374, 0.02411, 0.02421, 0.02421", \
+            "0.02389, 0.02397, 0.02426, 0.02459, 0.02484", \
+            "0.02882, 0.02863, 0.02865, 0.02888, 0.02911", \
+            "0.03674, 0.03632, 0.03607, 0.03618, 0.03638" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02916, 0.03076, 0.0309, 0.03093, 0.03173", \
-            "0.03051, 0.03063, 0.03082, 0.03056, 0.03039", \
-            "0.03142, 0.03154, 0.0318, 0.03196, 0.03218", \
-            "0.03556, 0.03562, 0.03583, 0.03605, 0.0362", \
-            "0.04177, 0.04178, 0.04192, 0.04215, 0.04232" \
+            "0.02668, 0.02722, 0.0275, 0.02768, 0.02716", \
+            "0.027, 0.02709, 0.02733, 0.02745, 0.02696", \
+            "0.02788, 0.02797, 0.02823, 0.0285, 0.02873", \
+            "0.03212, 0.03217, 0.0324, 0.03265, 0.03287", \
+            "0.03852, 0.03853, 0.03867, 0.03893, 0.03916" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01612, 0.018, 0.01826, 0.01857, 0.01871", \
-            "0.01767, 0.01781, 0.01802, 0.01804, 0.01817", \
-            "0.01825, 0.01838, 0.01867, 0.01891, 0.01904", \
-            "0.02231, 0.02238, 0.02262, 0.02289, 0.02304", \
-            "0.02859, 0.02861, 0.02878, 0.02903, 0.02923" \
+            "0.01339, 0.0142, 0.01449, 0.01485, 0.01493", \
+            "0.01382, 0.01397, 0.01428, 0.01448, 0.01456", \
+            "0.01448, 0.01461, 0.01492, 0.01521, 0.0154", \
+            "0.01873, 0.01881, 0.01907, 0.01936, 0.01955", \
+            "0.02522, 0.02524, 0.02541, 0.02568, 0.02592" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01692, 0.01787, 0.01814, 0.01828, 0.01858", \
-            "0.01691, 0.01707, 0.01735, 0.0173, 0.01724", \
-            "0.01737, 0.01748, 0.01774, 0.01799, 0.01818", \
-            "0.02169, 0.02169, 0.02183, 0.02204, 0.02222", \
-            "0.02861, 0.02852, 0.02855, 0.02872, 0.02889" \
+            "0.01609, 0.01652, 0.01689, 0.0171, 0.01676", \
+            "0.01568, 0.01584, 0.01612, 0.01632, 0.01608", \
+            "0.01619, 0.01628, 0.01654, 0.01684, 0.01706", \
+            "0.02067, 0.02064, 0.02077, 0.02099, 0.0212", \
+            "0.02781, 0.02765, 0.02762, 0.02779, 0.02798" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02087, 0.02213, 0.02249, 0.0227, 0.02201", \
-            "0.02119, 0.02138, 0.02157, 0.02169, 0.02176", \
-            "0.02162, 0.02175, 0.02205, 0.02237, 0.02246", \
-            "0.026, 0.02599, 0.02616, 0.02641, 0.02658", \
-            "0.03299, 0.03287, 0.03291, 0.03311, 0.03329" \
+            "0.01888, 0.01951, 0.0199, 0.02018, 0.01982", \
+            "0.01866, 0.01885, 0.01919, 0.01934, 0.01939", \
+            "0.01918, 0.01929, 0.01959, 0.0199, 0.02012", \
+            "0.02377, 0.02372, 0.02386, 0.02412, 0.02433", \
+            "0.03098, 0.03078, 0.03074, 0.03093, 0.03115" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005195;
-      rise_capacitance : 0.005195;
-      rise_capacitance_range (0.005192, 0.005195);
-      fall_capacitance : 0.005194;
-      fall_capacitance_range (0.005193, 0.005194);
+      capacitance : 0.005229;
+      rise_capacitance : 0.005229;
+      rise_capacitance_range (0.005229, 0.005229);
+      fall_capacitance : 0.005229;
+      fall_capacitance_range (0.005229, 0.00523);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001553");
+          values ("-0.001507");
         }
         fall_power (scalar) {
-          values ("0.007652");
+          values ("0.007704");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005214;
-      rise_capacitance : 0.005214;
-      rise_capacitance_range (0.005133, 0.005214);
-      fall_capacitance : 0.005214;
-      fall_capacitance_range (0.005133, 0.005214);
+      capacitance : 0.005307;
+      rise_capacitance : 0.005307;
+      rise_capacitance_range (0.005244, 0.00537);
+      fall_capacitance : 0.005307;
+      fall_capacitance_range (0.005245, 0.00537);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006323");
+          values ("-0.0006672");
         }
         fall_power (scalar) {
-          values ("0.006705");
+          values ("0.006834");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01495;
-      rise_capacitance : 0.01494;
-      rise_capacitance_range (0.009739, 0.01494);
-      fall_capacitance : 0.01495;
-      fall_capacitance_range (0.009739, 0.01495);
+      capacitance : 0.01146;
+      rise_capacitance : 0.01146;
+      rise_capacitance_range (0.009686, 0.01323);
+      fall_capacitance : 0.01146;
+      fall_capacitance_range (0.009686, 0.01323);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001791");
+          values ("-0.002246");
         }
         fall_power (scalar) {
-          values ("0.01575");
+          values ("0.0142");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_2) {
-    area : 27.216;
-    cell_leakage_power : 388.3;
+    area : 23.5872;
+    cell_leakage_power : 429.7;
     leakage_power () {
-      value : 495.1;
+      value : 546.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 461;
+      value : 512.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 490.8;
+      value : 542.1;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 265;
+      value : 296.6;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 402;
+      value : 433.5;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 454.3;
+      value : 505.6;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 338.7;
+      value : 370.2;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 199.2;
+      value : 230.7;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09148, 0.108, 0.1492, 0.2387, 0.4339", \
-            "0.1211, 0.1376, 0.1791, 0.2697, 0.4651", \
-            "0.1863, 0.2042, 0.2475, 0.3386, 0.5341", \
-            "0.3174, 0.3413, 0.3956, 0.4925, 0.6883", \
-            "0.4161, 0.4446, 0.5111, 0.619, 0.8179" \
+            "0.08563, 0.09932, 0.1337, 0.2069, 0.3644", \
+            "0.1156, 0.1292, 0.1636, 0.2373, 0.3957", \
+            "0.1799, 0.195, 0.2313, 0.3058, 0.4643", \
+            "0.3078, 0.3278, 0.3747, 0.4557, 0.6146", \
+            "0.4041, 0.4277, 0.4852, 0.5779, 0.7407" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02565, 0.03859, 0.082, 0.2036, 0.487", \
-            "0.0257, 0.03888, 0.08235, 0.2041, 0.487", \
-            "0.03089, 0.0439, 0.08563, 0.2049, 0.487", \
-            "0.05133, 0.06635, 0.1067, 0.2159, 0.4902", \
-            "0.07272, 0.08963, 0.1337, 0.2351, 0.498" \
+            "0.02408, 0.03451, 0.06977, 0.1676, 0.3963", \
+            "0.02409, 0.03468, 0.06997, 0.1676, 0.3966", \
+            "0.03004, 0.0405, 0.07424, 0.1694, 0.3965", \
+            "0.05247, 0.06418, 0.09702, 0.182, 0.4012", \
+            "0.07584, 0.08855, 0.1248, 0.2038, 0.4112" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1018, 0.1187, 0.1584, 0.2348, 0.3902", \
-            "0.1317, 0.1485, 0.1884, 0.2659, 0.4216", \
-            "0.1976, 0.2157, 0.2577, 0.3364, 0.4925", \
-            "0.3204, 0.3435, 0.3956, 0.4828, 0.642", \
-            "0.4075, 0.4348, 0.4972, 0.5959, 0.7612" \
+            "0.09895, 0.1134, 0.1483, 0.2149, 0.3486", \
+            "0.1287, 0.1431, 0.178, 0.245, 0.3795", \
+            "0.1936, 0.2091, 0.246, 0.3144, 0.4493", \
+            "0.3146, 0.3342, 0.38, 0.4567, 0.5948", \
+            "0.4009, 0.4237, 0.4786, 0.5663, 0.7106" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0287, 0.04024, 0.07492, 0.1636, 0.372", \
-            "0.02873, 0.04042, 0.07507, 0.1649, 0.3722", \
-            "0.03409, 0.04582, 0.07964, 0.1658, 0.3727", \
-            "0.05513, 0.06776, 0.1015, 0.1825, 0.3797", \
-            "0.077, 0.09088, 0.127, 0.2045, 0.3922" \
+            "0.02815, 0.03792, 0.06773, 0.1438, 0.3218", \
+            "0.02819, 0.03802, 0.06796, 0.1441, 0.3223", \
+            "0.0341, 0.04374, 0.07264, 0.1462, 0.3228", \
+            "0.05652, 0.06663, 0.09525, 0.1631, 0.3313", \
+            "0.07986, 0.09066, 0.1212, 0.1861, 0.3449" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08722, 0.1034, 0.1442, 0.2335, 0.4288", \
-            "0.118, 0.1342, 0.1752, 0.2655, 0.4609", \
-            "0.1848, 0.2026, 0.2457, 0.3367, 0.5321", \
-            "0.3163, 0.3402, 0.3947, 0.4915, 0.6873", \
-            "0.4149, 0.4435, 0.5101, 0.618, 0.8168" \
+            "0.08294, 0.09648, 0.1306, 0.2038, 0.3613", \
+            "0.1136, 0.1271, 0.1613, 0.2349, 0.3932", \
+            "0.179, 0.194, 0.2303, 0.3048, 0.4632", \
+            "0.307, 0.3271, 0.3741, 0.455, 0.6139", \
+            "0.4033, 0.4269, 0.4845, 0.5772, 0.7399" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02482, 0.03766, 0.08127, 0.2033, 0.4869", \
-            "0.02498, 0.03777, 0.08183, 0.2038, 0.487", \
-            "0.03061, 0.04363, 0.08559, 0.2047, 0.487", \
-            "0.05153, 0.06646, 0.107, 0.2158, 0.4902", \
-            "0.0729, 0.08994, 0.1338, 0.2349, 0.498" \
+            "0.02353, 0.03399, 0.06938, 0.1675, 0.3963", \
+            "0.02364, 0.03415, 0.0696, 0.1676, 0.3966", \
+            "0.02998, 0.04039, 0.07411, 0.1693, 0.3965", \
+            "0.05265, 0.06435, 0.09711, 0.182, 0.4012", \
+            "0.07602, 0.08871, 0.125, 0.2038, 0.4112" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.106, 0.1229, 0.1628, 0.2392, 0.3945", \
-            "0.135, 0.1519, 0.1919, 0.2694, 0.4251", \
-            "0.1994, 0.2175, 0.2595, 0.3382, 0.4943", \
-            "0.3211, 0.3442, 0.3962, 0.4833, 0.6426", \
-            "0.4078, 0.4351, 0.4975, 0.596, 0.7613" \
+            "0.102, 0.1165, 0.1513, 0.2181, 0.3518", \
+            "0.1311, 0.1456, 0.1804, 0.2475, 0.3821", \
+            "0.1949, 0.2104, 0.2473, 0.3158, 0.4507", \
+            "0.315, 0.3346, 0.3804, 0.4571, 0.5952", \
+            "0.4011, 0.4239, 0.4786, 0.5663, 0.7106" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02881, 0.0404, 0.07494, 0.1638, 0.3721", \
-            "0.02882, 0.04061, 0.07573, 0.1648, 0.3721", \
-            "0.03404, 0.04573, 0.07977, 0.1657, 0.3726", \
-            "0.05475, 0.06745, 0.1012, 0.1824, 0.3799", \
-            "0.07657, 0.0905, 0.1268, 0.2043, 0.3922" \
+            "0.02824, 0.03801, 0.06784, 0.1438, 0.3218", \
+            "0.02828, 0.03812, 0.06809, 0.1442, 0.3223", \
+            "0.03404, 0.04373, 0.07271, 0.1464, 0.3228", \
+            "0.05624, 0.06637, 0.09513, 0.163, 0.3314", \
+            "0.07961, 0.09041, 0.1211, 0.1859, 0.345" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07195, 0.08817, 0.1291, 0.2184, 0.4142", \
-            "0.0998, 0.1157, 0.1565, 0.2462, 0.4415", \
-            "0.1526, 0.1718, 0.2165, 0.3088, 0.5041", \
-            "0.2498, 0.2745, 0.3329, 0.4319, 0.6281", \
-            "0.3226, 0.3507, 0.42, 0.5331, 0.7337" \
+            "0.06979, 0.0834, 0.1177, 0.1909, 0.3485", \
+            "0.09819, 0.1116, 0.1457, 0.2191, 0.3768", \
+            "0.1538, 0.17, 0.2075, 0.2825, 0.4407", \
+            "0.2557, 0.2769, 0.3278, 0.4103, 0.5687", \
+            "0.3323, 0.3558, 0.4166, 0.5137, 0.6766" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02339, 0.03657, 0.08089, 0.2032, 0.4869", \
-            "0.02343, 0.03687, 0.08142, 0.2036, 0.4869", \
-            "0.03339, 0.04714, 0.08862, 0.2066, 0.487", \
-            "0.05567, 0.07244, 0.1158, 0.2212, 0.4932", \
-            "0.07803, 0.09569, 0.1454, 0.2461, 0.5049" \
+            "0.02283, 0.0334, 0.06911, 0.1674, 0.3963", \
+            "0.02291, 0.03361, 0.06942, 0.1676, 0.3963", \
+            "0.03453, 0.0449, 0.07691, 0.1707, 0.397", \
+            "0.06094, 0.07386, 0.1075, 0.1871, 0.4032", \
+            "0.08633, 0.0997, 0.1393, 0.2151, 0.4172" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08848, 0.1053, 0.145, 0.2213, 0.3772", \
-            "0.1135, 0.1298, 0.1693, 0.2464, 0.402", \
-            "0.1679, 0.1868, 0.2303, 0.3109, 0.467", \
-            "0.267, 0.291, 0.3466, 0.436, 0.5959", \
-            "0.3432, 0.3707, 0.437, 0.5406, 0.7076" \
+            "0.08868, 0.1032, 0.1381, 0.205, 0.3389", \
+            "0.1143, 0.1286, 0.1634, 0.2303, 0.3645", \
+            "0.1729, 0.189, 0.2267, 0.2961, 0.4311", \
+            "0.2801, 0.3008, 0.3499, 0.4275, 0.5649", \
+            "0.363, 0.3864, 0.4448, 0.5359, 0.6798" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02688, 0.03874, 0.07407, 0.1634, 0.3721", \
-            "0.02626, 0.03854, 0.07416, 0.1641, 0.372", \
-            "0.03675, 0.04866, 0.08304, 0.169, 0.3732", \
-            "0.06085, 0.07516, 0.1109, 0.1884, 0.3843", \
-            "0.08429, 0.09996, 0.1409, 0.217, 0.3997" \
+            "0.02733, 0.03721, 0.06732, 0.1436, 0.3219", \
+            "0.027, 0.03711, 0.06746, 0.1439, 0.322", \
+            "0.0383, 0.04758, 0.07544, 0.1482, 0.3234", \
+            "0.06652, 0.07735, 0.1055, 0.1682, 0.3338", \
+            "0.09285, 0.1047, 0.1371, 0.1974, 0.3504" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1121, 0.1287, 0.1698, 0.2593, 0.455", \
-            "0.1433, 0.1598, 0.201, 0.2915, 0.4872", \
-            "0.2091, 0.2255, 0.2665, 0.3569, 0.5525", \
-            "0.3172, 0.335, 0.3779, 0.4688, 0.6635", \
-            "0.3916, 0.4111, 0.4562, 0.5489, 0.7458" \
+            "0.09801, 0.1117, 0.1459, 0.2192, 0.3774", \
+            "0.1292, 0.1429, 0.1772, 0.2509, 0.4098", \
+            "0.1881, 0.2017, 0.2357, 0.3087, 0.4678", \
+            "0.2818, 0.2963, 0.3315, 0.4054, 0.5638", \
+            "0.3453, 0.3611, 0.398, 0.4731, 0.6335" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02608, 0.03881, 0.08225, 0.2036, 0.4868", \
-            "0.02616, 0.03916, 0.08245, 0.2041, 0.4871", \
-            "0.02649, 0.03907, 0.08208, 0.2038, 0.4869", \
-            "0.0308, 0.04353, 0.08515, 0.2048, 0.4849", \
-            "0.03631, 0.04943, 0.09001, 0.2084, 0.489" \
+            "0.02438, 0.03478, 0.06997, 0.1677, 0.3962", \
+            "0.02443, 0.0349, 0.07009, 0.1677, 0.3966", \
+            "0.02473, 0.03503, 0.06957, 0.1672, 0.3966", \
+            "0.02863, 0.03867, 0.07241, 0.1683, 0.3955", \
+            "0.03367, 0.04372, 0.07606, 0.1716, 0.3995" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1167, 0.1335, 0.1733, 0.2498, 0.4053", \
-            "0.148, 0.1649, 0.2049, 0.282, 0.4386", \
-            "0.2161, 0.2326, 0.2716, 0.3488, 0.5048", \
-            "0.3357, 0.353, 0.3936, 0.4715, 0.6267", \
-            "0.4241, 0.4426, 0.4853, 0.565, 0.7234" \
+            "0.1048, 0.1193, 0.1541, 0.2209, 0.3549", \
+            "0.1362, 0.1507, 0.1856, 0.2527, 0.388", \
+            "0.1977, 0.2119, 0.2462, 0.3125, 0.4476", \
+            "0.3026, 0.3172, 0.3524, 0.4197, 0.5544", \
+            "0.3804, 0.3958, 0.4323, 0.5008, 0.6383" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02883, 0.04047, 0.07515, 0.1637, 0.3722", \
-            "0.02895, 0.04071, 0.0758, 0.1642, 0.3722", \
-            "0.02828, 0.03962, 0.07411, 0.1638, 0.3721", \
-            "0.03182, 0.04329, 0.07742, 0.1643, 0.3699", \
-            "0.03713, 0.04841, 0.08185, 0.1688, 0.3759" \
+            "0.02825, 0.03808, 0.06792, 0.1438, 0.3219", \
+            "0.02826, 0.03806, 0.06794, 0.1441, 0.3222", \
+            "0.02782, 0.03749, 0.06683, 0.1431, 0.322", \
+            "0.03059, 0.04015, 0.06941, 0.1445, 0.3209", \
+            "0.03519, 0.04444, 0.07283, 0.1477, 0.3268" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1121, 0.1287, 0.1698, 0.2593, 0.455", \
-            "0.1433, 0.1598, 0.201, 0.2915, 0.4872", \
-            "0.2091, 0.2255, 0.2665, 0.3569, 0.5525", \
-            "0.3172, 0.335, 0.3779, 0.4688, 0.6635", \
-            "0.3916, 0.4111, 0.4562, 0.5489, 0.7458" \
+            "0.09801, 0.1117, 0.1459, 0.2192, 0.3774", \
+            "0.1292, 0.1429, 0.1772, 0.2509, 0.4098", \
+            "0.1881, 0.2017, 0.2357, 0.3087, 0.4678", \
+            "0.2818, 0.2963, 0.3315, 0.4103, 0.5687", \
+            "0.3453, 0.3611, 0.4166, 0.5137, 0.6766" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02608, 0.03881, 0.08225, 0.2036, 0.4869", \
-            "0.02616, 0.03916, 0.08245, 0.2041, 0.4871", \
-            "0.03339, 0.04714, 0.08862, 0.2066, 0.487", \
-            "0.05567, 0.07244, 0.1158, 0.2212, 0.4932", \
-            "0.07803, 0.09569, 0.1454, 0.2461, 0.5049" \
+            "0.02438, 0.03478, 0.06997, 0.1677, 0.3963", \
+            "0.02443, 0.0349, 0.07009, 0.1677, 0.3966", \
+            "0.03453, 0.0449, 0.07691, 0.1707, 0.397", \
+            "0.06094, 0.07386, 0.1075, 0.1871, 0.4032", \
+            "0.08633, 0.0997, 0.1393, 0.2151, 0.4172" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1167, 0.1335, 0.1733, 0.2498, 0.4053", \
-            "0.148, 0.1649, 0.2049, 0.282, 0.4386", \
-            "0.2161, 0.2326, 0.2716, 0.3488, 0.5048", \
-            "0.3357, 0.353, 0.3936, 0.4715, 0.6267", \
-            "0.4241, 0.4426, 0.4853, 0.565, 0.7234" \
+            "0.1048, 0.1193, 0.1541, 0.2209, 0.3549", \
+            "0.1362, 0.1507, 0.1856, 0.2527, 0.388", \
+            "0.1977, 0.2119, 0.2462, 0.3125, 0.4476", \
+            "0.3026, 0.3172, 0.3524, 0.4275, 0.5649", \
+            "0.3804, 0.3958, 0.4448, 0.5359, 0.6798" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02883, 0.04047, 0.07515, 0.1637, 0.3722", \
-            "0.02895, 0.04071, 0.0758, 0.1642, 0.3722", \
-            "0.03675, 0.04866, 0.08304, 0.169, 0.3732", \
-            "0.06085, 0.07516, 0.1109, 0.1884, 0.3843", \
-            "0.08429, 0.09996, 0.1409, 0.217, 0.3997" \
+            "0.02825, 0.03808, 0.06792, 0.1438, 0.3219", \
+            "0.02826, 0.03806, 0.06794, 0.1441, 0.3222", \
+            "0.0383, 0.04758, 0.07544, 0.1482, 0.3234", \
+            "0.06652, 0.07735, 0.1055, 0.1682, 0.3338", \
+            "0.09285, 0.1047, 0.1371, 0.1974, 0.3504" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01806, 0.01811, 0.01862, 0.01917, 0.01946", \
-            "0.01796, 0.01799, 0.01823, 0.01866, 0.01885", \
-            "0.01952, 0.01919, 0.01921, 0.01962, 0.02012", \
-            "0.02946, 0.02815, 0.02711, 0.02678, 0.02689", \
-            "0.04428, 0.04211, 0.03996, 0.03886, 0.0385" \
+            "0.01808, 0.01808, 0.01865, 0.01919, 0.01955", \
+            "0.01798, 0.01793, 0.01821, 0.01889, 0.01894", \
+            "0.0198, 0.01931, 0.01921, 0.01959, 0.02021", \
+            "0.03087, 0.0291, 0.0276, 0.02704, 0.02711", \
+            "0.04691, 0.04414, 0.04108, 0.03951, 0.03894" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0268, 0.0269, 0.02744, 0.0278, 0.02742", \
-            "0.02692, 0.02676, 0.02715, 0.0275, 0.02814", \
-            "0.02883, 0.02823, 0.02816, 0.02862, 0.0289", \
-            "0.03939, 0.03772, 0.03641, 0.03615, 0.03627", \
-            "0.0545, 0.05205, 0.04943, 0.04835, 0.0481" \
+            "0.02731, 0.02714, 0.02765, 0.0282, 0.02788", \
+            "0.02732, 0.02697, 0.02734, 0.02795, 0.02818", \
+            "0.02949, 0.02863, 0.02841, 0.02883, 0.02925", \
+            "0.04113, 0.039, 0.03711, 0.03659, 0.03673", \
+            "0.05734, 0.05435, 0.05069, 0.04913, 0.04871" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01163, 0.01173, 0.01225, 0.01283, 0.01309", \
-            "0.01152, 0.01162, 0.01206, 0.0124, 0.01262", \
-            "0.01308, 0.01276, 0.01279, 0.01319, 0.01368", \
-            "0.02302, 0.02171, 0.02067, 0.02035, 0.02046", \
-            "0.03785, 0.03567, 0.03353, 0.03243, 0.03207" \
+            "0.01363, 0.01367, 0.01428, 0.01483, 0.01519", \
+            "0.01348, 0.01345, 0.01386, 0.01447, 0.01464", \
+            "0.01532, 0.01483, 0.01474, 0.01512, 0.01573", \
+            "0.02639, 0.02462, 0.02311, 0.02255, 0.02262", \
+            "0.04242, 0.03965, 0.03658, 0.03499, 0.03445" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03308, 0.03327, 0.03384, 0.0342, 0.03311", \
-            "0.03329, 0.03315, 0.03357, 0.0338, 0.03438", \
-            "0.03517, 0.03456, 0.0345, 0.03497, 0.03523", \
-            "0.04571, 0.04406, 0.04274, 0.04249, 0.04262", \
-            "0.06082, 0.05839, 0.05577, 0.0547, 0.05444" \
+            "0.03174, 0.03163, 0.03215, 0.03264, 0.03361", \
+            "0.03179, 0.03144, 0.0318, 0.0324, 0.03186", \
+            "0.0339, 0.03303, 0.03282, 0.03323, 0.03366", \
+            "0.04551, 0.04339, 0.04147, 0.041, 0.04114", \
+            "0.06174, 0.05875, 0.0551, 0.0535, 0.05312" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.009725, 0.01007, 0.01035, 0.01127, 0.01148", \
-            "0.008534, 0.008731, 0.009367, 0.009809, 0.009891", \
-            "0.01124, 0.01087, 0.011, 0.01151, 0.01177", \
-            "0.02906, 0.02747, 0.02643, 0.02626, 0.0264", \
-            "0.05512, 0.05262, 0.05027, 0.04936, 0.04916" \
+            "0.01179, 0.01204, 0.01285, 0.01333, 0.01355", \
+            "0.0109, 0.01094, 0.01155, 0.01214, 0.01224", \
+            "0.01421, 0.01353, 0.01344, 0.01386, 0.01432", \
+            "0.03353, 0.03128, 0.02942, 0.02894, 0.029", \
+            "0.06097, 0.05775, 0.05393, 0.0524, 0.05194" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03629, 0.03648, 0.03744, 0.03735, 0.03761", \
-            "0.0353, 0.03535, 0.03599, 0.03628, 0.03617", \
-            "0.03883, 0.03812, 0.03817, 0.0385, 0.03877", \
-            "0.05749, 0.05551, 0.05405, 0.05392, 0.05408", \
-            "0.08393, 0.08116, 0.07804, 0.0771, 0.07697" \
+            "0.03566, 0.03559, 0.03627, 0.03687, 0.03691", \
+            "0.03496, 0.03473, 0.03527, 0.03593, 0.03597", \
+            "0.03898, 0.03787, 0.03762, 0.03815, 0.03846", \
+            "0.05908, 0.05651, 0.05407, 0.05359, 0.05375", \
+            "0.08672, 0.08341, 0.07877, 0.07709, 0.07674" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04169, 0.04197, 0.0423, 0.04246, 0.04225", \
-            "0.04247, 0.04247, 0.04296, 0.04282, 0.04282", \
-            "0.04541, 0.04528, 0.04561, 0.04612, 0.0465", \
-            "0.05908, 0.05873, 0.05874, 0.05913, 0.05946", \
-            "0.07935, 0.07875, 0.07839, 0.0786, 0.07895" \
+            "0.03865, 0.0387, 0.03907, 0.03939, 0.04138", \
+            "0.0392, 0.03914, 0.03955, 0.03999, 0.03915", \
+            "0.04219, 0.04206, 0.04235, 0.04282, 0.04344", \
+            "0.05616, 0.05577, 0.05576, 0.05615, 0.05654", \
+            "0.07703, 0.07628, 0.07585, 0.07604, 0.07647" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02551, 0.02586, 0.02607, 0.02663, 0.02692", \
-            "0.02622, 0.02608, 0.02645, 0.02659, 0.02692", \
-            "0.02872, 0.0285, 0.02883, 0.02942, 0.02971", \
-            "0.04193, 0.04146, 0.04153, 0.04198, 0.04228", \
-            "0.06205, 0.06126, 0.0609, 0.06107, 0.06149" \
+            "0.02215, 0.02207, 0.02237, 0.02295, 0.02348", \
+            "0.02263, 0.02231, 0.02267, 0.02325, 0.02319", \
+            "0.02527, 0.0249, 0.02522, 0.02577, 0.02627", \
+            "0.03884, 0.03822, 0.03824, 0.0387, 0.03917", \
+            "0.05952, 0.05856, 0.0581, 0.05825, 0.05872" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02571, 0.02602, 0.02632, 0.02686, 0.02687", \
-            "0.0255, 0.0256, 0.02616, 0.02632, 0.02636", \
-            "0.02832, 0.02808, 0.0283, 0.02881, 0.02913", \
-            "0.04407, 0.0431, 0.04258, 0.0427, 0.04293", \
-            "0.06723, 0.06569, 0.06433, 0.06398, 0.06406" \
+            "0.02522, 0.02537, 0.02596, 0.02636, 0.02746", \
+            "0.02505, 0.02504, 0.02555, 0.02607, 0.0257", \
+            "0.0282, 0.0278, 0.02789, 0.02834, 0.02888", \
+            "0.04484, 0.04352, 0.04259, 0.04254, 0.04277", \
+            "0.069, 0.06702, 0.06489, 0.06422, 0.06421" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0309, 0.03117, 0.03175, 0.03199, 0.03226", \
-            "0.03076, 0.03072, 0.03122, 0.03143, 0.03155", \
-            "0.03377, 0.03331, 0.0335, 0.03396, 0.03424", \
-            "0.04971, 0.04849, 0.04779, 0.04795, 0.04818", \
-            "0.07299, 0.07121, 0.06947, 0.06908, 0.06923" \
+            "0.02891, 0.02883, 0.02932, 0.02991, 0.0302", \
+            "0.02879, 0.02852, 0.02897, 0.02959, 0.02958", \
+            "0.03213, 0.03139, 0.03142, 0.03196, 0.03237", \
+            "0.04896, 0.04737, 0.04616, 0.04615, 0.04646", \
+            "0.07312, 0.07098, 0.06844, 0.06767, 0.06773" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005366;
-      rise_capacitance : 0.005366;
-      rise_capacitance_range (0.005365, 0.005366);
-      fall_capacitance : 0.005365;
-      fall_capacitance_range (0.005365, 0.005365);
+      capacitance : 0.005401;
+      rise_capacitance : 0.005401;
+      rise_capacitance_range (0.0054, 0.005401);
+      fall_capacitance : 0.005401;
+      fall_capacitance_range (0.005401, 0.005401);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00189");
+          values ("-0.001839");
         }
         fall_power (scalar) {
-          values ("0.009688");
+          values ("0.009747");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005387;
-      rise_capacitance : 0.005387;
-      rise_capacitance_range (0.005304, 0.005387);
-      fall_capacitance : 0.005386;
-      fall_capacitance_range (0.005304, 0.005386);
+      capacitance : 0.005479;
+      rise_capacitance : 0.005478;
+      rise_capacitance_range (0.005415, 0.005541);
+      fall_capacitance : 0.005479;
+      fall_capacitance_range (0.005416, 0.005542);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0007649");
+          values ("-0.0008116");
         }
         fall_power (scalar) {
-          values ("0.008534");
+          values ("0.008687");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01529;
-      rise_capacitance : 0.01529;
-      rise_capacitance_range (0.009924, 0.01529);
-      fall_capacitance : 0.01529;
-      fall_capacitance_range (0.009924, 0.01529);
+      capacitance : 0.01172;
+      rise_capacitance : 0.01172;
+      rise_capacitance_range (0.009874, 0.01357);
+      fall_capacitance : 0.01172;
+      fall_capacitance_range (0.009874, 0.01357);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002374");
+          values ("-0.002912");
         }
         fall_power (scalar) {
-          values ("0.01946");
+          values ("0.01761");
         }
       }
     }

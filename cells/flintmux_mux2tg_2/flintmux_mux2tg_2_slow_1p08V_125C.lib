@@ -50,38 +50,38 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_2) {
-    area : 27.216;
-    cell_leakage_power : 1615;
+    area : 23.5872;
+    cell_leakage_power : 1732;
     leakage_power () {
-      value : 1099;
+      value : 1284;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1369;
+      value : 1554;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1851;
+      value : 2036;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1763;
+      value : 1811;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1496;
+      value : 1544;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2121;
+      value : 2306;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1478;
+      value : 1526;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1744;
+      value : 1793;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2233, 0.2618, 0.3592, 0.5783, 1.06", \
-            "0.2574, 0.2963, 0.3932, 0.6122, 1.094", \
-            "0.3556, 0.3945, 0.4924, 0.7114, 1.193", \
-            "0.6326, 0.6807, 0.7887, 1.011, 1.492", \
-            "0.8592, 0.9198, 1.047, 1.277, 1.758" \
+            "0.2065, 0.2386, 0.3192, 0.4969, 0.8867", \
+            "0.2407, 0.2729, 0.3535, 0.5313, 0.9208", \
+            "0.3399, 0.372, 0.4527, 0.6316, 1.021", \
+            "0.6115, 0.6525, 0.7442, 0.9267, 1.316", \
+            "0.8312, 0.8828, 0.993, 1.184, 1.574" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06032, 0.08961, 0.1934, 0.4888, 1.174", \
-            "0.06052, 0.08969, 0.1944, 0.4886, 1.174", \
-            "0.06103, 0.09046, 0.1946, 0.4889, 1.174", \
-            "0.08629, 0.1151, 0.2116, 0.494, 1.174", \
-            "0.1199, 0.1517, 0.2422, 0.508, 1.179" \
+            "0.05621, 0.07982, 0.1639, 0.4018, 0.9552", \
+            "0.05633, 0.08004, 0.1643, 0.4019, 0.9551", \
+            "0.05664, 0.08042, 0.1645, 0.4022, 0.9551", \
+            "0.08515, 0.1081, 0.1841, 0.4099, 0.9564", \
+            "0.1209, 0.1467, 0.2186, 0.4271, 0.9623" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2419, 0.2955, 0.3922, 0.5818, 0.973", \
-            "0.2881, 0.3298, 0.4258, 0.6157, 1.007", \
-            "0.3878, 0.4296, 0.5268, 0.7169, 1.108", \
-            "0.6643, 0.7134, 0.821, 1.018, 1.41", \
-            "0.8811, 0.9402, 1.065, 1.273, 1.67" \
+            "0.2354, 0.2791, 0.3631, 0.5263, 0.861", \
+            "0.2773, 0.3131, 0.397, 0.5601, 0.8949", \
+            "0.3767, 0.4123, 0.4965, 0.6611, 0.9961", \
+            "0.6478, 0.6901, 0.7844, 0.9556, 1.292", \
+            "0.8592, 0.91, 1.02, 1.203, 1.543" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07061, 0.09762, 0.1803, 0.3968, 0.9059", \
-            "0.07097, 0.09817, 0.1808, 0.3967, 0.906", \
-            "0.07082, 0.09842, 0.1814, 0.3966, 0.906", \
-            "0.09519, 0.1222, 0.2012, 0.4068, 0.9084", \
-            "0.1274, 0.1566, 0.2337, 0.4288, 0.9187" \
+            "0.06889, 0.0917, 0.1625, 0.3467, 0.7796", \
+            "0.06896, 0.0918, 0.1627, 0.3471, 0.7798", \
+            "0.06915, 0.0921, 0.1631, 0.3473, 0.7798", \
+            "0.09538, 0.1178, 0.1844, 0.3596, 0.7833", \
+            "0.1297, 0.1537, 0.2184, 0.383, 0.7951" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2124, 0.2499, 0.3462, 0.5648, 1.046", \
-            "0.2469, 0.2848, 0.3808, 0.5993, 1.081", \
-            "0.3487, 0.3866, 0.4834, 0.702, 1.184", \
-            "0.6297, 0.6776, 0.7852, 1.007, 1.489", \
-            "0.8565, 0.9171, 1.044, 1.274, 1.756" \
+            "0.1999, 0.2315, 0.3116, 0.4891, 0.8789", \
+            "0.2344, 0.2661, 0.3462, 0.5238, 0.9133", \
+            "0.3359, 0.3675, 0.4476, 0.6262, 1.016", \
+            "0.6098, 0.6507, 0.7422, 0.9246, 1.314", \
+            "0.8295, 0.8811, 0.9914, 1.183, 1.573" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05774, 0.08719, 0.1918, 0.4883, 1.174", \
-            "0.05828, 0.08782, 0.1925, 0.4881, 1.174", \
-            "0.05846, 0.08785, 0.1928, 0.4884, 1.174", \
-            "0.08603, 0.1145, 0.2109, 0.4937, 1.174", \
-            "0.1201, 0.1517, 0.2418, 0.5077, 1.179" \
+            "0.05478, 0.07847, 0.1631, 0.4016, 0.9551", \
+            "0.05498, 0.07871, 0.1634, 0.4018, 0.9551", \
+            "0.05546, 0.07915, 0.1638, 0.4017, 0.9551", \
+            "0.08513, 0.108, 0.1841, 0.4099, 0.9565", \
+            "0.1212, 0.147, 0.2188, 0.4271, 0.9626" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2638, 0.3055, 0.4023, 0.5919, 0.9831", \
-            "0.2973, 0.3393, 0.4355, 0.6254, 1.017", \
-            "0.3947, 0.4367, 0.5342, 0.7243, 1.116", \
-            "0.6673, 0.7165, 0.8241, 1.021, 1.413", \
-            "0.8828, 0.942, 1.066, 1.275, 1.671" \
+            "0.2436, 0.286, 0.3702, 0.5335, 0.8682", \
+            "0.2838, 0.3197, 0.4038, 0.5669, 0.9017", \
+            "0.3815, 0.4173, 0.5017, 0.6662, 1.001", \
+            "0.6499, 0.6923, 0.7867, 0.958, 1.295", \
+            "0.8604, 0.9112, 1.021, 1.204, 1.545" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07102, 0.09817, 0.1806, 0.3964, 0.9059", \
-            "0.07131, 0.09863, 0.1817, 0.3967, 0.9058", \
-            "0.07144, 0.09878, 0.1817, 0.3967, 0.9059", \
-            "0.09494, 0.122, 0.2014, 0.4068, 0.9083", \
-            "0.1268, 0.1561, 0.2334, 0.4286, 0.9188" \
+            "0.06911, 0.09195, 0.1627, 0.3468, 0.7798", \
+            "0.06919, 0.0921, 0.1632, 0.3471, 0.7797", \
+            "0.06936, 0.09238, 0.1635, 0.3472, 0.7798", \
+            "0.09513, 0.1177, 0.1844, 0.3598, 0.7834", \
+            "0.1291, 0.1534, 0.2182, 0.3829, 0.7955" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1729, 0.2108, 0.3074, 0.526, 1.007", \
-            "0.2009, 0.2388, 0.335, 0.5536, 1.035", \
-            "0.2935, 0.3313, 0.4278, 0.6465, 1.128", \
-            "0.5078, 0.5612, 0.6757, 0.9001, 1.383", \
-            "0.6692, 0.7342, 0.8721, 1.105, 1.588" \
+            "0.1652, 0.1971, 0.2775, 0.4553, 0.8448", \
+            "0.1948, 0.2267, 0.307, 0.4848, 0.8743", \
+            "0.2888, 0.3206, 0.4009, 0.5792, 0.9689", \
+            "0.5098, 0.5564, 0.6538, 0.8366, 1.226", \
+            "0.6759, 0.7332, 0.8544, 1.047, 1.435" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05526, 0.08535, 0.1911, 0.4882, 1.174", \
-            "0.05531, 0.08568, 0.1921, 0.4883, 1.174", \
-            "0.05845, 0.08747, 0.1925, 0.4884, 1.174", \
-            "0.09729, 0.1299, 0.2223, 0.5011, 1.177", \
-            "0.1321, 0.171, 0.263, 0.5185, 1.186" \
+            "0.05348, 0.07748, 0.1626, 0.4016, 0.955", \
+            "0.05338, 0.07758, 0.1628, 0.4019, 0.9551", \
+            "0.05709, 0.0797, 0.1638, 0.4019, 0.955", \
+            "0.1024, 0.1269, 0.1959, 0.4148, 0.9588", \
+            "0.1423, 0.1726, 0.2429, 0.4365, 0.9669" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2146, 0.263, 0.36, 0.5496, 0.9407", \
-            "0.2437, 0.2853, 0.3814, 0.571, 0.9622", \
-            "0.3321, 0.3727, 0.469, 0.6588, 1.05", \
-            "0.5524, 0.6061, 0.7196, 0.9207, 1.317", \
-            "0.712, 0.7762, 0.9107, 1.124, 1.523" \
+            "0.2126, 0.2537, 0.3382, 0.5019, 0.8364", \
+            "0.2424, 0.2783, 0.3626, 0.5262, 0.861", \
+            "0.332, 0.3674, 0.4514, 0.6157, 0.9507", \
+            "0.5649, 0.6115, 0.7103, 0.8827, 1.221", \
+            "0.7342, 0.7906, 0.9096, 1.094, 1.433" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06665, 0.09501, 0.179, 0.3964, 0.9058", \
-            "0.06668, 0.09483, 0.1803, 0.3963, 0.9059", \
-            "0.06604, 0.09446, 0.1792, 0.3962, 0.9059", \
-            "0.108, 0.1374, 0.2143, 0.4188, 0.9144", \
-            "0.1441, 0.1791, 0.2572, 0.4434, 0.9311" \
+            "0.06719, 0.09043, 0.1618, 0.3465, 0.7796", \
+            "0.06718, 0.09028, 0.1619, 0.347, 0.7798", \
+            "0.06712, 0.09053, 0.1625, 0.3468, 0.7796", \
+            "0.1146, 0.1364, 0.1968, 0.367, 0.7875", \
+            "0.1578, 0.1839, 0.2438, 0.3949, 0.8021" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2769, 0.3162, 0.4131, 0.6326, 1.114", \
-            "0.3098, 0.3487, 0.4453, 0.6642, 1.146", \
-            "0.4145, 0.4535, 0.5514, 0.7701, 1.252", \
-            "0.678, 0.7179, 0.8158, 1.032, 1.513", \
-            "0.868, 0.9105, 1.011, 1.23, 1.709" \
+            "0.2393, 0.2716, 0.3519, 0.5298, 0.92", \
+            "0.2723, 0.3044, 0.3848, 0.5626, 0.9523", \
+            "0.3759, 0.4081, 0.4888, 0.6677, 1.057", \
+            "0.6092, 0.6421, 0.7229, 0.9004, 1.288", \
+            "0.7733, 0.8079, 0.8905, 1.069, 1.457" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06092, 0.09018, 0.1936, 0.4889, 1.173", \
-            "0.06114, 0.09068, 0.1949, 0.4887, 1.174", \
-            "0.06143, 0.09079, 0.1947, 0.4888, 1.174", \
-            "0.06502, 0.09333, 0.1947, 0.4859, 1.173", \
-            "0.07274, 0.09996, 0.1998, 0.4881, 1.168" \
+            "0.05674, 0.08035, 0.1642, 0.4019, 0.9549", \
+            "0.05679, 0.08048, 0.1647, 0.402, 0.9552", \
+            "0.05701, 0.08046, 0.1643, 0.4021, 0.9552", \
+            "0.06013, 0.08279, 0.165, 0.3997, 0.9534", \
+            "0.06655, 0.0883, 0.1684, 0.4022, 0.9516" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2911, 0.3327, 0.4296, 0.6202, 1.012", \
-            "0.325, 0.3669, 0.463, 0.6529, 1.044", \
-            "0.4279, 0.47, 0.5674, 0.7573, 1.149", \
-            "0.6949, 0.7367, 0.8329, 1.019, 1.409", \
-            "0.8981, 0.9413, 1.04, 1.229, 1.617" \
+            "0.2576, 0.2933, 0.3773, 0.5411, 0.8768", \
+            "0.2918, 0.3276, 0.4115, 0.5745, 0.9094", \
+            "0.3935, 0.4294, 0.5137, 0.6783, 1.013", \
+            "0.6319, 0.6676, 0.7512, 0.9138, 1.246", \
+            "0.8098, 0.8463, 0.9312, 1.095, 1.428" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07104, 0.09837, 0.1807, 0.3965, 0.9058", \
-            "0.07127, 0.09859, 0.182, 0.3966, 0.9059", \
-            "0.07131, 0.09854, 0.1819, 0.3966, 0.9059", \
-            "0.07159, 0.09835, 0.18, 0.3912, 0.9031", \
-            "0.07673, 0.1034, 0.1838, 0.3947, 0.8968" \
+            "0.06912, 0.09205, 0.1629, 0.3468, 0.7798", \
+            "0.06923, 0.09215, 0.1632, 0.347, 0.7798", \
+            "0.06917, 0.09211, 0.1631, 0.3473, 0.7798", \
+            "0.0696, 0.09216, 0.1621, 0.3428, 0.7764", \
+            "0.07361, 0.09573, 0.165, 0.3462, 0.7746" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2769, 0.3162, 0.4131, 0.6326, 1.114", \
-            "0.3098, 0.3487, 0.4453, 0.6642, 1.146", \
-            "0.4145, 0.4535, 0.5514, 0.7701, 1.252", \
-            "0.678, 0.7179, 0.8158, 1.032, 1.513", \
-            "0.868, 0.9105, 1.011, 1.23, 1.709" \
+            "0.2393, 0.2716, 0.3519, 0.5298, 0.92", \
+            "0.2723, 0.3044, 0.3848, 0.5626, 0.9523", \
+            "0.3759, 0.4081, 0.4888, 0.6677, 1.057", \
+            "0.6092, 0.6421, 0.7229, 0.9004, 1.288", \
+            "0.7733, 0.8079, 0.8905, 1.069, 1.457" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06092, 0.09018, 0.1936, 0.4889, 1.174", \
-            "0.06114, 0.09068, 0.1949, 0.4887, 1.174", \
-            "0.06143, 0.09079, 0.1947, 0.4888, 1.174", \
-            "0.09729, 0.1299, 0.2223, 0.5011, 1.177", \
-            "0.1321, 0.171, 0.263, 0.5185, 1.186" \
+            "0.05674, 0.08035, 0.1642, 0.4019, 0.955", \
+            "0.05679, 0.08048, 0.1647, 0.402, 0.9552", \
+            "0.05709, 0.08046, 0.1643, 0.4021, 0.9552", \
+            "0.1024, 0.1269, 0.1959, 0.4148, 0.9588", \
+            "0.1423, 0.1726, 0.2429, 0.4365, 0.9669" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2911, 0.3327, 0.4296, 0.6202, 1.012", \
-            "0.325, 0.3669, 0.463, 0.6529, 1.044", \
-            "0.4279, 0.47, 0.5674, 0.7573, 1.149", \
-            "0.6949, 0.7367, 0.8329, 1.019, 1.409", \
-            "0.8981, 0.9413, 1.04, 1.229, 1.617" \
+            "0.2576, 0.2933, 0.3773, 0.5411, 0.8768", \
+            "0.2918, 0.3276, 0.4115, 0.5745, 0.9094", \
+            "0.3935, 0.4294, 0.5137, 0.6783, 1.013", \
+            "0.6319, 0.6676, 0.7512, 0.9138, 1.246", \
+            "0.8098, 0.8463, 0.9312, 1.095, 1.433" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07104, 0.09837, 0.1807, 0.3965, 0.9058", \
-            "0.07127, 0.09859, 0.182, 0.3966, 0.9059", \
-            "0.07131, 0.09854, 0.1819, 0.3966, 0.9059", \
-            "0.108, 0.1374, 0.2143, 0.4188, 0.9144", \
-            "0.1441, 0.1791, 0.2572, 0.4434, 0.9311" \
+            "0.06912, 0.09205, 0.1629, 0.3468, 0.7798", \
+            "0.06923, 0.09215, 0.1632, 0.347, 0.7798", \
+            "0.06917, 0.09211, 0.1631, 0.3473, 0.7798", \
+            "0.1146, 0.1364, 0.1968, 0.367, 0.7875", \
+            "0.1578, 0.1839, 0.2438, 0.3949, 0.8021" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.007546, 0.01201, 0.01243, 0.01278, 0.01291", \
-            "0.01164, 0.01181, 0.01216, 0.01246, 0.0126", \
-            "0.01154, 0.01167, 0.01197, 0.01229, 0.01249", \
-            "0.01228, 0.01223, 0.01234, 0.01258, 0.01283", \
-            "0.0139, 0.01366, 0.01356, 0.01368, 0.0139" \
+            "0.008448, 0.01189, 0.01235, 0.01271, 0.01292", \
+            "0.01151, 0.01169, 0.01212, 0.01243, 0.0126", \
+            "0.01141, 0.01153, 0.01186, 0.0122, 0.01244", \
+            "0.01227, 0.01216, 0.01222, 0.01248, 0.01277", \
+            "0.01409, 0.01372, 0.01353, 0.01362, 0.01385" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.007706, 0.01749, 0.01781, 0.01784, 0.01805", \
-            "0.01691, 0.01715, 0.01752, 0.01785, 0.0179", \
-            "0.01692, 0.01704, 0.0174, 0.01774, 0.01788", \
-            "0.01777, 0.01763, 0.01772, 0.018, 0.01824", \
-            "0.01941, 0.01905, 0.01889, 0.01903, 0.01925" \
+            "0.008733, 0.01736, 0.01793, 0.01826, 0.01807", \
+            "0.01705, 0.01725, 0.0177, 0.01809, 0.01828", \
+            "0.01703, 0.01711, 0.01748, 0.01788, 0.01809", \
+            "0.01801, 0.01779, 0.01782, 0.01811, 0.01841", \
+            "0.01987, 0.01936, 0.01907, 0.01918, 0.01944" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.007726, 0.007942, 0.008374, 0.008711, 0.008837", \
-            "0.007554, 0.007745, 0.008132, 0.008428, 0.008556", \
-            "0.00744, 0.007575, 0.007888, 0.008205, 0.008398", \
-            "0.008167, 0.008114, 0.008223, 0.008466, 0.008718", \
-            "0.009782, 0.009536, 0.009441, 0.009567, 0.009786" \
+            "0.006971, 0.009134, 0.0096, 0.00996, 0.01017", \
+            "0.008732, 0.008932, 0.009381, 0.009708, 0.009865", \
+            "0.008608, 0.008736, 0.00907, 0.009419, 0.009656", \
+            "0.009452, 0.009345, 0.009412, 0.009671, 0.009957", \
+            "0.01128, 0.0109, 0.01071, 0.01081, 0.01103" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02059, 0.02136, 0.02188, 0.02199, 0.02215", \
-            "0.02098, 0.02122, 0.02155, 0.02165, 0.02196", \
-            "0.021, 0.02112, 0.02147, 0.02181, 0.02195", \
-            "0.02183, 0.02169, 0.02178, 0.02206, 0.0223", \
-            "0.02345, 0.0231, 0.02294, 0.02309, 0.02332" \
+            "0.01067, 0.02032, 0.02075, 0.02098, 0.02137", \
+            "0.01984, 0.02004, 0.02051, 0.02085, 0.02088", \
+            "0.01982, 0.01989, 0.02026, 0.02064, 0.02088", \
+            "0.02077, 0.02056, 0.02059, 0.02088, 0.02119", \
+            "0.02262, 0.02213, 0.02184, 0.02195, 0.02221" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.006189, 0.007468, 0.008033, 0.00833, 0.008357", \
-            "0.006097, 0.006406, 0.006754, 0.007005, 0.007057", \
-            "0.00551, 0.005688, 0.006067, 0.006404, 0.006572", \
-            "0.006919, 0.006862, 0.007021, 0.007298, 0.007542", \
-            "0.009981, 0.009696, 0.009645, 0.009831, 0.01006" \
+            "0.007252, 0.008533, 0.0091, 0.00946, 0.009556", \
+            "0.007386, 0.007667, 0.008167, 0.008384, 0.008485", \
+            "0.006938, 0.007091, 0.007477, 0.007864, 0.008085", \
+            "0.008606, 0.008438, 0.008529, 0.008814, 0.009092", \
+            "0.01196, 0.01144, 0.01125, 0.01138, 0.01162" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0188, 0.02445, 0.02489, 0.02516, 0.02481", \
-            "0.02284, 0.02322, 0.02359, 0.02382, 0.02377", \
-            "0.02251, 0.02269, 0.02317, 0.02344, 0.02354", \
-            "0.02408, 0.02393, 0.02407, 0.02437, 0.02459", \
-            "0.02712, 0.0267, 0.02658, 0.02677, 0.02701" \
+            "0.0178, 0.02342, 0.02406, 0.02446, 0.02488", \
+            "0.0223, 0.02262, 0.02311, 0.02344, 0.02308", \
+            "0.02203, 0.02218, 0.02259, 0.023, 0.02319", \
+            "0.02393, 0.02362, 0.02365, 0.02396, 0.02425", \
+            "0.0273, 0.02661, 0.02627, 0.02641, 0.02667" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02655, 0.02752, 0.02781, 0.02748, 0.02795", \
-            "0.02702, 0.02725, 0.02747, 0.02751, 0.02785", \
-            "0.02751, 0.02766, 0.02799, 0.02823, 0.02841", \
-            "0.02915, 0.02923, 0.0295, 0.02977, 0.02997", \
-            "0.03152, 0.03157, 0.03177, 0.03204, 0.03222" \
+            "0.02464, 0.02512, 0.02548, 0.02606, 0.02644", \
+            "0.0247, 0.02486, 0.02517, 0.02533, 0.02562", \
+            "0.02511, 0.02525, 0.0256, 0.02596, 0.02612", \
+            "0.02678, 0.02687, 0.02716, 0.02749, 0.02771", \
+            "0.02924, 0.02928, 0.02951, 0.02982, 0.03007" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01601, 0.01719, 0.01752, 0.01796, 0.01815", \
-            "0.01678, 0.017, 0.01723, 0.01754, 0.01773", \
-            "0.01704, 0.01719, 0.01753, 0.01783, 0.01801", \
-            "0.01864, 0.01871, 0.01902, 0.01932, 0.01952", \
-            "0.02117, 0.02119, 0.02143, 0.02173, 0.02195" \
+            "0.01396, 0.01456, 0.01492, 0.01536, 0.01566", \
+            "0.01413, 0.0143, 0.01469, 0.01492, 0.01514", \
+            "0.01441, 0.01453, 0.01492, 0.01527, 0.01549", \
+            "0.01612, 0.01618, 0.0165, 0.01686, 0.01711", \
+            "0.01873, 0.01873, 0.01899, 0.01935, 0.01961" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01637, 0.01749, 0.01792, 0.0179, 0.01815", \
-            "0.01656, 0.01683, 0.01711, 0.01726, 0.01746", \
-            "0.01651, 0.01668, 0.01703, 0.01732, 0.01749", \
-            "0.01804, 0.01805, 0.01826, 0.01853, 0.01876", \
-            "0.02075, 0.02064, 0.02071, 0.02094, 0.02114" \
+            "0.01595, 0.01683, 0.01729, 0.01776, 0.018", \
+            "0.01604, 0.01627, 0.01667, 0.01685, 0.01705", \
+            "0.01602, 0.01617, 0.01654, 0.01691, 0.0171", \
+            "0.01769, 0.01766, 0.01785, 0.01815, 0.0184", \
+            "0.0206, 0.02036, 0.02038, 0.0206, 0.02084" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01741, 0.02082, 0.02121, 0.02156, 0.02148", \
-            "0.01981, 0.02011, 0.02041, 0.02068, 0.02075", \
-            "0.01977, 0.01994, 0.02035, 0.02064, 0.02077", \
-            "0.02136, 0.02132, 0.02154, 0.02185, 0.02206", \
-            "0.02415, 0.02394, 0.024, 0.02425, 0.02448" \
+            "0.01588, 0.01899, 0.01949, 0.01991, 0.02027", \
+            "0.01822, 0.01846, 0.0189, 0.01918, 0.01911", \
+            "0.01822, 0.01835, 0.01875, 0.01914, 0.01934", \
+            "0.02002, 0.0199, 0.02007, 0.02041, 0.02068", \
+            "0.02302, 0.02267, 0.02263, 0.02288, 0.02314" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005033;
-      rise_capacitance : 0.005033;
-      rise_capacitance_range (0.005032, 0.005033);
-      fall_capacitance : 0.005034;
-      fall_capacitance_range (0.005033, 0.005034);
+      capacitance : 0.005069;
+      rise_capacitance : 0.005069;
+      rise_capacitance_range (0.005069, 0.005069);
+      fall_capacitance : 0.005069;
+      fall_capacitance_range (0.005069, 0.005069);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001063");
+          values ("-0.001022");
         }
         fall_power (scalar) {
-          values ("0.006145");
+          values ("0.006193");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005055;
-      rise_capacitance : 0.005054;
-      rise_capacitance_range (0.004971, 0.005054);
-      fall_capacitance : 0.005055;
-      fall_capacitance_range (0.004972, 0.005055);
+      capacitance : 0.005147;
+      rise_capacitance : 0.005147;
+      rise_capacitance_range (0.005084, 0.00521);
+      fall_capacitance : 0.005147;
+      fall_capacitance_range (0.005084, 0.00521);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003266");
+          values ("-0.0003512");
         }
         fall_power (scalar) {
-          values ("0.005386");
+          values ("0.005496");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01463;
-      rise_capacitance : 0.01463;
-      rise_capacitance_range (0.009565, 0.01463);
-      fall_capacitance : 0.01463;
-      fall_capacitance_range (0.009566, 0.01463);
+      capacitance : 0.01121;
+      rise_capacitance : 0.01121;
+      rise_capacitance_range (0.009514, 0.01291);
+      fall_capacitance : 0.01121;
+      fall_capacitance_range (0.009515, 0.01291);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001137");
+          values ("-0.001531");
         }
         fall_power (scalar) {
-          values ("0.01276");
+          values ("0.01149");
         }
       }
     }

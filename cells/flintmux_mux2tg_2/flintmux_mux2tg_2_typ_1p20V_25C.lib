@@ -50,38 +50,38 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_2) {
-    area : 27.216;
-    cell_leakage_power : 262.5;
+    area : 23.5872;
+    cell_leakage_power : 283.4;
     leakage_power () {
-      value : 249.7;
+      value : 275.8;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 262.3;
+      value : 288.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 323.2;
+      value : 349.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 252.4;
+      value : 268.1;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 260.8;
+      value : 276.5;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 334.9;
+      value : 361;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 213.1;
+      value : 228.8;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 203.8;
+      value : 219.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1371, 0.1616, 0.2237, 0.3627, 0.6711", \
-            "0.1697, 0.1944, 0.2566, 0.3966, 0.7045", \
-            "0.255, 0.2804, 0.3431, 0.4835, 0.7914", \
-            "0.4499, 0.4841, 0.5593, 0.704, 1.012", \
-            "0.5994, 0.6419, 0.7333, 0.8867, 1.195" \
+            "0.1273, 0.1477, 0.1992, 0.3127, 0.5601", \
+            "0.1602, 0.1806, 0.2321, 0.346, 0.5947", \
+            "0.2454, 0.2666, 0.3188, 0.433, 0.6819", \
+            "0.4353, 0.4644, 0.529, 0.6483, 0.8973", \
+            "0.5806, 0.6162, 0.6959, 0.8254, 1.075" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03769, 0.05673, 0.1242, 0.3156, 0.759", \
-            "0.03801, 0.05719, 0.1249, 0.3155, 0.7589", \
-            "0.04077, 0.05933, 0.1256, 0.316, 0.7591", \
-            "0.06487, 0.08529, 0.1458, 0.3239, 0.761", \
-            "0.09066, 0.1144, 0.1752, 0.3383, 0.7651" \
+            "0.03505, 0.05046, 0.105, 0.2591, 0.617", \
+            "0.0351, 0.05062, 0.1052, 0.2592, 0.617", \
+            "0.03892, 0.05376, 0.1067, 0.2596, 0.6171", \
+            "0.06504, 0.0815, 0.1297, 0.2698, 0.62", \
+            "0.09285, 0.1117, 0.1612, 0.2878, 0.6257" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1596, 0.1861, 0.246, 0.3606, 0.5951", \
-            "0.1922, 0.2184, 0.2785, 0.395, 0.6283", \
-            "0.2797, 0.3062, 0.3669, 0.4832, 0.7177", \
-            "0.4705, 0.5044, 0.5773, 0.7025, 0.94", \
-            "0.6107, 0.6513, 0.7381, 0.8749, 1.116" \
+            "0.1541, 0.1767, 0.2292, 0.3291, 0.529", \
+            "0.1865, 0.2089, 0.2615, 0.3616, 0.5627", \
+            "0.2731, 0.2959, 0.3488, 0.4497, 0.6512", \
+            "0.4599, 0.4889, 0.5533, 0.663, 0.8677", \
+            "0.5975, 0.6319, 0.7088, 0.8298, 1.039" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04429, 0.06133, 0.112, 0.2419, 0.5464", \
-            "0.0445, 0.06157, 0.1125, 0.2422, 0.5466", \
-            "0.04685, 0.06334, 0.1138, 0.2428, 0.5466", \
-            "0.07094, 0.08878, 0.1372, 0.2582, 0.5531", \
-            "0.09699, 0.117, 0.1662, 0.2789, 0.5627" \
+            "0.04339, 0.05775, 0.1013, 0.2123, 0.472", \
+            "0.04344, 0.05783, 0.1016, 0.2126, 0.4721", \
+            "0.04646, 0.06026, 0.1028, 0.2127, 0.4723", \
+            "0.07199, 0.08681, 0.1276, 0.23, 0.4799", \
+            "0.09981, 0.1158, 0.1575, 0.2526, 0.4911" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1302, 0.1541, 0.2155, 0.3542, 0.6624", \
-            "0.1636, 0.1877, 0.2493, 0.389, 0.6968", \
-            "0.252, 0.277, 0.3391, 0.4793, 0.7873", \
-            "0.4483, 0.4826, 0.5577, 0.7021, 1.01", \
-            "0.5977, 0.6403, 0.7318, 0.8851, 1.193" \
+            "0.123, 0.1431, 0.1942, 0.3076, 0.555", \
+            "0.1564, 0.1765, 0.2276, 0.3414, 0.5901", \
+            "0.2436, 0.2647, 0.3166, 0.4307, 0.6796", \
+            "0.4343, 0.4634, 0.528, 0.6472, 0.8962", \
+            "0.5795, 0.615, 0.6949, 0.8243, 1.074" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03604, 0.05509, 0.1232, 0.3153, 0.7589", \
-            "0.03631, 0.05557, 0.1238, 0.3155, 0.759", \
-            "0.03992, 0.05833, 0.125, 0.3158, 0.759", \
-            "0.06492, 0.08548, 0.1456, 0.3235, 0.7611", \
-            "0.09089, 0.115, 0.1754, 0.338, 0.7651" \
+            "0.03414, 0.04958, 0.1044, 0.2589, 0.617", \
+            "0.03423, 0.04966, 0.1048, 0.2592, 0.617", \
+            "0.03848, 0.05337, 0.1064, 0.2595, 0.617", \
+            "0.06522, 0.08162, 0.1297, 0.2697, 0.6201", \
+            "0.09319, 0.1119, 0.1613, 0.2878, 0.6257" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1659, 0.1923, 0.2524, 0.367, 0.6015", \
-            "0.1978, 0.2241, 0.2843, 0.4006, 0.6341", \
-            "0.2831, 0.3097, 0.3705, 0.4868, 0.7212", \
-            "0.4719, 0.5057, 0.5786, 0.7038, 0.9413", \
-            "0.6115, 0.6521, 0.7387, 0.8754, 1.117" \
+            "0.1586, 0.1812, 0.2338, 0.3337, 0.5337", \
+            "0.1904, 0.213, 0.2656, 0.3658, 0.5667", \
+            "0.2756, 0.2985, 0.3515, 0.4523, 0.6538", \
+            "0.4609, 0.4899, 0.5542, 0.6639, 0.8688", \
+            "0.598, 0.6324, 0.7092, 0.8301, 1.039" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0444, 0.06149, 0.112, 0.2418, 0.5465", \
-            "0.04445, 0.06181, 0.1131, 0.2425, 0.5465", \
-            "0.04696, 0.06347, 0.1139, 0.2425, 0.5466", \
-            "0.07043, 0.08853, 0.1371, 0.2581, 0.5531", \
-            "0.09623, 0.1166, 0.1659, 0.2786, 0.5627" \
+            "0.04346, 0.05784, 0.1014, 0.2122, 0.4719", \
+            "0.04348, 0.05799, 0.1017, 0.2125, 0.4722", \
+            "0.04642, 0.06027, 0.1028, 0.2129, 0.4723", \
+            "0.07164, 0.08655, 0.1275, 0.23, 0.4801", \
+            "0.09936, 0.1154, 0.1574, 0.2525, 0.4912" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1063, 0.1304, 0.1921, 0.3312, 0.6393", \
-            "0.1353, 0.1592, 0.2208, 0.3606, 0.6684", \
-            "0.2108, 0.2375, 0.3019, 0.4423, 0.7501", \
-            "0.3539, 0.3909, 0.4717, 0.6177, 0.9266", \
-            "0.4599, 0.5034, 0.6013, 0.7588, 1.067" \
+            "0.1022, 0.1224, 0.1738, 0.2873, 0.535", \
+            "0.1321, 0.1522, 0.2034, 0.3174, 0.5659", \
+            "0.2098, 0.2323, 0.2857, 0.4, 0.6487", \
+            "0.3584, 0.3906, 0.4607, 0.5802, 0.8285", \
+            "0.4685, 0.5061, 0.5928, 0.7254, 0.9729" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0344, 0.05394, 0.1227, 0.3152, 0.7588", \
-            "0.03395, 0.05412, 0.1232, 0.3154, 0.7589", \
-            "0.04323, 0.06244, 0.1273, 0.316, 0.7589", \
-            "0.07169, 0.09585, 0.1563, 0.329, 0.7646", \
-            "0.09789, 0.1247, 0.1911, 0.3478, 0.7697" \
+            "0.03326, 0.0489, 0.1042, 0.2588, 0.6169", \
+            "0.03303, 0.04893, 0.1044, 0.2592, 0.6171", \
+            "0.04332, 0.05767, 0.1088, 0.26, 0.617", \
+            "0.07728, 0.09571, 0.1413, 0.2738, 0.6225", \
+            "0.1071, 0.1281, 0.1804, 0.2977, 0.6291" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1393, 0.1655, 0.2256, 0.3404, 0.5754", \
-            "0.1635, 0.1892, 0.2491, 0.3645, 0.5988", \
-            "0.2405, 0.2682, 0.3299, 0.4463, 0.6807", \
-            "0.3877, 0.4242, 0.5024, 0.63, 0.8695", \
-            "0.4974, 0.54, 0.6337, 0.7751, 1.017" \
+            "0.1385, 0.1611, 0.2139, 0.3139, 0.5142", \
+            "0.164, 0.1864, 0.239, 0.3393, 0.5403", \
+            "0.2438, 0.2674, 0.3211, 0.4221, 0.6236", \
+            "0.402, 0.4338, 0.5025, 0.6127, 0.8173", \
+            "0.5196, 0.5566, 0.6399, 0.7635, 0.9704" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04183, 0.05931, 0.111, 0.2414, 0.5466", \
-            "0.04119, 0.05894, 0.1117, 0.2421, 0.5466", \
-            "0.04887, 0.06602, 0.1147, 0.2433, 0.5466", \
-            "0.0798, 0.1006, 0.1493, 0.2658, 0.5607", \
-            "0.1071, 0.1308, 0.1849, 0.2917, 0.5698" \
+            "0.0423, 0.05683, 0.1007, 0.2121, 0.472", \
+            "0.04196, 0.05662, 0.1009, 0.2124, 0.4722", \
+            "0.04962, 0.06308, 0.1042, 0.2134, 0.4724", \
+            "0.08717, 0.1024, 0.14, 0.2355, 0.4845", \
+            "0.1192, 0.1368, 0.1786, 0.2638, 0.4957" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1706, 0.197, 0.2589, 0.3982, 0.7073", \
-            "0.2048, 0.2294, 0.2915, 0.431, 0.7391", \
-            "0.2945, 0.3194, 0.382, 0.5224, 0.8302", \
-            "0.4685, 0.4946, 0.5581, 0.6981, 1.004", \
-            "0.5895, 0.618, 0.6841, 0.8255, 1.133" \
+            "0.1486, 0.1699, 0.2211, 0.3347, 0.5833", \
+            "0.1823, 0.2027, 0.2541, 0.3678, 0.6163", \
+            "0.267, 0.2872, 0.3387, 0.4529, 0.702", \
+            "0.4179, 0.4392, 0.4914, 0.6054, 0.8531", \
+            "0.5221, 0.5452, 0.5991, 0.7139, 0.9626" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03822, 0.05724, 0.1245, 0.3155, 0.7591", \
-            "0.03842, 0.05737, 0.1253, 0.3157, 0.759", \
-            "0.0387, 0.05789, 0.125, 0.316, 0.7591", \
-            "0.04335, 0.06151, 0.1271, 0.3148, 0.7563", \
-            "0.05021, 0.06812, 0.1309, 0.3175, 0.7571" \
+            "0.03553, 0.05088, 0.1053, 0.2592, 0.617", \
+            "0.0355, 0.05094, 0.1055, 0.2593, 0.617", \
+            "0.03549, 0.05086, 0.1056, 0.2594, 0.6172", \
+            "0.03979, 0.05434, 0.1071, 0.259, 0.615", \
+            "0.04574, 0.05997, 0.1105, 0.2608, 0.6164" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.181, 0.2072, 0.2673, 0.3822, 0.6172", \
-            "0.2144, 0.2406, 0.3006, 0.4156, 0.6499", \
-            "0.303, 0.3293, 0.3899, 0.5061, 0.7405", \
-            "0.4852, 0.5116, 0.5722, 0.6875, 0.9189", \
-            "0.6188, 0.6466, 0.709, 0.8261, 1.06" \
+            "0.1616, 0.1841, 0.2366, 0.3367, 0.5365", \
+            "0.1953, 0.2178, 0.2703, 0.3705, 0.5714", \
+            "0.2793, 0.3016, 0.354, 0.4548, 0.6565", \
+            "0.4387, 0.4612, 0.5138, 0.6141, 0.814", \
+            "0.5557, 0.579, 0.6328, 0.7341, 0.9355" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0444, 0.06158, 0.1122, 0.2416, 0.5465", \
-            "0.04456, 0.06181, 0.113, 0.242, 0.5464", \
-            "0.04413, 0.06163, 0.1131, 0.2425, 0.5465", \
-            "0.04603, 0.06298, 0.1126, 0.2402, 0.5409", \
-            "0.05117, 0.06777, 0.1168, 0.2436, 0.5441" \
+            "0.04345, 0.05794, 0.1015, 0.2123, 0.4721", \
+            "0.04351, 0.05797, 0.1016, 0.2128, 0.4723", \
+            "0.04243, 0.05724, 0.1015, 0.2126, 0.472", \
+            "0.04467, 0.05893, 0.102, 0.2114, 0.4679", \
+            "0.04889, 0.06267, 0.1048, 0.2139, 0.4712" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1706, 0.197, 0.2589, 0.3982, 0.7073", \
-            "0.2048, 0.2294, 0.2915, 0.431, 0.7391", \
-            "0.2945, 0.3194, 0.382, 0.5224, 0.8302", \
-            "0.4685, 0.4946, 0.5581, 0.6981, 1.004", \
-            "0.5895, 0.618, 0.6841, 0.8255, 1.133" \
+            "0.1486, 0.1699, 0.2211, 0.3347, 0.5833", \
+            "0.1823, 0.2027, 0.2541, 0.3678, 0.6163", \
+            "0.267, 0.2872, 0.3387, 0.4529, 0.702", \
+            "0.4179, 0.4392, 0.4914, 0.6054, 0.8531", \
+            "0.5221, 0.5452, 0.5991, 0.7254, 0.9729" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03822, 0.05724, 0.1245, 0.3155, 0.7591", \
-            "0.03842, 0.05737, 0.1253, 0.3157, 0.759", \
-            "0.04323, 0.06244, 0.1273, 0.316, 0.7591", \
-            "0.07169, 0.09585, 0.1563, 0.329, 0.7646", \
-            "0.09789, 0.1247, 0.1911, 0.3478, 0.7697" \
+            "0.03553, 0.05088, 0.1053, 0.2592, 0.617", \
+            "0.0355, 0.05094, 0.1055, 0.2593, 0.6171", \
+            "0.04332, 0.05767, 0.1088, 0.26, 0.6172", \
+            "0.07728, 0.09571, 0.1413, 0.2738, 0.6225", \
+            "0.1071, 0.1281, 0.1804, 0.2977, 0.6291" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.181, 0.2072, 0.2673, 0.3822, 0.6172", \
-            "0.2144, 0.2406, 0.3006, 0.4156, 0.6499", \
-            "0.303, 0.3293, 0.3899, 0.5061, 0.7405", \
-            "0.4852, 0.5116, 0.5722, 0.6875, 0.9189", \
-            "0.6188, 0.6466, 0.709, 0.8261, 1.06" \
+            "0.1616, 0.1841, 0.2366, 0.3367, 0.5365", \
+            "0.1953, 0.2178, 0.2703, 0.3705, 0.5714", \
+            "0.2793, 0.3016, 0.354, 0.4548, 0.6565", \
+            "0.4387, 0.4612, 0.5138, 0.6141, 0.8173", \
+            "0.5557, 0.579, 0.6399, 0.7635, 0.9704" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0444, 0.06158, 0.1122, 0.2416, 0.5466", \
-            "0.04456, 0.06181, 0.113, 0.2421, 0.5466", \
-            "0.04887, 0.06602, 0.1147, 0.2433, 0.5466", \
-            "0.0798, 0.1006, 0.1493, 0.2658, 0.5607", \
-            "0.1071, 0.1308, 0.1849, 0.2917, 0.5698" \
+            "0.04345, 0.05794, 0.1015, 0.2123, 0.4721", \
+            "0.04351, 0.05797, 0.1016, 0.2128, 0.4723", \
+            "0.04962, 0.06308, 0.1042, 0.2134, 0.4724", \
+            "0.08717, 0.1024, 0.14, 0.2355, 0.4845", \
+            "0.1192, 0.1368, 0.1786, 0.2638, 0.4957" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01421, 0.01476, 0.01531, 0.01568, 0.0159", \
-            "0.01435, 0.01456, 0.01499, 0.01531, 0.01551", \
-            "0.0145, 0.01455, 0.01486, 0.01524, 0.01554", \
-            "0.01709, 0.01676, 0.01664, 0.01683, 0.01712", \
-            "0.02158, 0.02082, 0.0203, 0.0202, 0.02037" \
+            "0.01429, 0.01467, 0.01523, 0.01573, 0.01591", \
+            "0.01424, 0.01442, 0.01492, 0.01542, 0.01552", \
+            "0.01442, 0.01444, 0.01473, 0.01522, 0.01554", \
+            "0.01738, 0.01688, 0.01664, 0.01679, 0.0171", \
+            "0.02238, 0.02128, 0.02049, 0.02028, 0.02041" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01918, 0.02171, 0.02216, 0.02246, 0.02208", \
-            "0.02124, 0.02145, 0.0219, 0.02249, 0.02221", \
-            "0.02155, 0.02152, 0.02184, 0.02231, 0.02251", \
-            "0.02446, 0.02393, 0.02372, 0.02395, 0.02424", \
-            "0.02914, 0.02814, 0.02744, 0.02736, 0.02756" \
+            "0.01979, 0.02182, 0.02238, 0.02289, 0.02217", \
+            "0.02145, 0.02154, 0.02206, 0.02255, 0.02286", \
+            "0.02177, 0.02165, 0.02195, 0.02245, 0.02281", \
+            "0.02508, 0.02433, 0.02395, 0.02414, 0.02449", \
+            "0.03026, 0.02891, 0.02787, 0.02766, 0.02784" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.00931, 0.009628, 0.0102, 0.01055, 0.01081", \
-            "0.009199, 0.009401, 0.009889, 0.01021, 0.0104", \
-            "0.009309, 0.009371, 0.009695, 0.01008, 0.01038", \
-            "0.0119, 0.01157, 0.01145, 0.01164, 0.01193", \
-            "0.01638, 0.01562, 0.0151, 0.015, 0.01517" \
+            "0.01085, 0.01117, 0.01175, 0.01223, 0.01242", \
+            "0.01069, 0.01088, 0.01142, 0.01192, 0.01201", \
+            "0.01084, 0.01087, 0.01117, 0.01165, 0.01198", \
+            "0.01379, 0.01329, 0.01305, 0.01321, 0.01352", \
+            "0.01879, 0.01769, 0.0169, 0.01669, 0.01682" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02319, 0.02687, 0.02741, 0.0277, 0.02779", \
-            "0.02638, 0.02657, 0.02702, 0.02749, 0.02763", \
-            "0.02668, 0.02665, 0.02698, 0.02742, 0.02764", \
-            "0.02956, 0.02904, 0.02884, 0.02908, 0.02936", \
-            "0.03424, 0.03325, 0.03256, 0.03248, 0.03268" \
+            "0.02274, 0.02543, 0.026, 0.02649, 0.02645", \
+            "0.025, 0.0251, 0.02559, 0.0261, 0.02616", \
+            "0.02531, 0.02518, 0.02548, 0.026, 0.02635", \
+            "0.02858, 0.02785, 0.02748, 0.02767, 0.02801", \
+            "0.03376, 0.03243, 0.03139, 0.03118, 0.03137" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008302, 0.008731, 0.009505, 0.009728, 0.009651", \
-            "0.006994, 0.007318, 0.007883, 0.008183, 0.008291", \
-            "0.006986, 0.007077, 0.007488, 0.007971, 0.00824", \
-            "0.01186, 0.01146, 0.01141, 0.01165, 0.01195", \
-            "0.02011, 0.0192, 0.01873, 0.01875, 0.01896" \
+            "0.009784, 0.01019, 0.0109, 0.01142, 0.01129", \
+            "0.008726, 0.009011, 0.009575, 0.01006, 0.01011", \
+            "0.008927, 0.008941, 0.009288, 0.009789, 0.01016", \
+            "0.01441, 0.01368, 0.01343, 0.01362, 0.01393", \
+            "0.0233, 0.02185, 0.02094, 0.02081, 0.021" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02815, 0.02995, 0.03029, 0.0306, 0.03089", \
-            "0.02827, 0.02861, 0.02908, 0.02944, 0.02913", \
-            "0.02868, 0.02865, 0.02909, 0.02961, 0.02983", \
-            "0.03402, 0.03334, 0.03322, 0.03349, 0.03379", \
-            "0.04245, 0.04126, 0.04055, 0.04059, 0.04082" \
+            "0.02748, 0.02905, 0.02976, 0.03009, 0.02967", \
+            "0.02774, 0.02795, 0.02855, 0.02897, 0.02912", \
+            "0.02829, 0.02817, 0.02852, 0.02905, 0.02936", \
+            "0.03433, 0.03327, 0.03283, 0.03306, 0.0334", \
+            "0.04339, 0.0417, 0.04039, 0.04024, 0.04046" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03012, 0.034, 0.03346, 0.03477, 0.03329", \
-            "0.03382, 0.03403, 0.03419, 0.03472, 0.03514", \
-            "0.03483, 0.03495, 0.03532, 0.03568, 0.03586", \
-            "0.0391, 0.03912, 0.03938, 0.03976, 0.04", \
-            "0.04538, 0.04528, 0.04544, 0.04578, 0.04607" \
+            "0.02903, 0.03133, 0.03168, 0.03203, 0.03168", \
+            "0.03098, 0.03114, 0.03153, 0.03188, 0.03242", \
+            "0.03194, 0.03207, 0.03247, 0.03294, 0.0332", \
+            "0.03635, 0.03636, 0.03664, 0.03706, 0.03736", \
+            "0.04278, 0.04268, 0.04285, 0.04323, 0.04359" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01679, 0.02127, 0.02171, 0.02205, 0.02238", \
-            "0.02095, 0.0211, 0.02144, 0.02164, 0.02186", \
-            "0.02167, 0.02176, 0.02218, 0.02259, 0.02281", \
-            "0.02582, 0.02581, 0.02613, 0.02654, 0.02679", \
-            "0.03219, 0.03205, 0.03225, 0.03263, 0.03292" \
+            "0.01526, 0.01804, 0.01846, 0.01904, 0.01916", \
+            "0.01775, 0.01784, 0.01832, 0.01879, 0.01891", \
+            "0.01852, 0.01856, 0.01901, 0.01952, 0.01981", \
+            "0.02287, 0.02281, 0.02316, 0.02363, 0.02395", \
+            "0.02941, 0.02922, 0.02942, 0.02985, 0.03021" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01921, 0.02137, 0.02148, 0.02225, 0.02147", \
-            "0.02041, 0.02067, 0.02104, 0.02145, 0.02172", \
-            "0.02091, 0.02101, 0.0214, 0.02183, 0.02205", \
-            "0.02548, 0.02529, 0.02539, 0.02571, 0.02597", \
-            "0.03274, 0.03224, 0.03208, 0.03226, 0.03252" \
+            "0.01941, 0.02076, 0.02129, 0.02172, 0.02148", \
+            "0.01985, 0.02007, 0.02055, 0.02097, 0.02127", \
+            "0.02043, 0.02051, 0.02088, 0.02137, 0.02168", \
+            "0.02538, 0.02502, 0.02503, 0.02534, 0.02565", \
+            "0.03304, 0.03227, 0.0319, 0.03202, 0.03229" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02247, 0.02561, 0.026, 0.02632, 0.02664", \
-            "0.02461, 0.02486, 0.02526, 0.02554, 0.0255", \
-            "0.02517, 0.02521, 0.02564, 0.0261, 0.02632", \
-            "0.02992, 0.02957, 0.02967, 0.03001, 0.03029", \
-            "0.03732, 0.03666, 0.0364, 0.03661, 0.03687" \
+            "0.02137, 0.02354, 0.02411, 0.02457, 0.02441", \
+            "0.02274, 0.0229, 0.02343, 0.02388, 0.02402", \
+            "0.02341, 0.02337, 0.02376, 0.02428, 0.02458", \
+            "0.0286, 0.02804, 0.028, 0.02834, 0.02868", \
+            "0.0364, 0.03546, 0.03491, 0.03504, 0.03534" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005195;
-      rise_capacitance : 0.005195;
-      rise_capacitance_range (0.005192, 0.005195);
-      fall_capacitance : 0.005194;
-      fall_capacitance_range (0.005193, 0.005194);
+      capacitance : 0.005229;
+      rise_capacitance : 0.005229;
+      rise_capacitance_range (0.005229, 0.005229);
+      fall_capacitance : 0.005229;
+      fall_capacitance_range (0.005229, 0.00523);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001553");
+          values ("-0.001507");
         }
         fall_power (scalar) {
-          values ("0.007652");
+          values ("0.007704");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005214;
-      rise_capacitance : 0.005214;
-      rise_capacitance_range (0.005133, 0.005214);
-      fall_capacitance : 0.005214;
-      fall_capacitance_range (0.005133, 0.005214);
+      capacitance : 0.005307;
+      rise_capacitance : 0.005307;
+      rise_capacitance_range (0.005244, 0.00537);
+      fall_capacitance : 0.005307;
+      fall_capacitance_range (0.005245, 0.00537);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006323");
+          values ("-0.0006672");
         }
         fall_power (scalar) {
-          values ("0.006705");
+          values ("0.006834");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01495;
-      rise_capacitance : 0.01495;
-      rise_capacitance_range (0.009738, 0.01495);
-      fall_capacitance : 0.01495;
-      fall_capacitance_range (0.009739, 0.01495);
+      capacitance : 0.01146;
+      rise_capacitance : 0.01146;
+      rise_capacitance_range (0.009687, 0.01323);
+      fall_capacitance : 0.01146;
+      fall_capacitance_range (0.009688, 0.01323);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001767");
+          values ("-0.002239");
         }
         fall_power (scalar) {
-          values ("0.01577");
+          values ("0.01422");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 34.4736;
-    cell_leakage_power : 576.8;
+    area : 30.8448;
+    cell_leakage_power : 659.6;
     leakage_power () {
-      value : 752.5;
+      value : 855.1;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 718.4;
+      value : 821.1;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 748.2;
+      value : 850.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 384.6;
+      value : 447.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 521.6;
+      value : 584.6;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 711.7;
+      value : 814.3;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 458.3;
+      value : 521.3;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 318.8;
+      value : 381.9;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1109, 0.1296, 0.1749, 0.2672, 0.4631", \
-            "0.1408, 0.1597, 0.2052, 0.2984, 0.4944", \
-            "0.2128, 0.2326, 0.2794, 0.3729, 0.5689", \
-            "0.3668, 0.3915, 0.4492, 0.5497, 0.7463", \
-            "0.486, 0.5146, 0.5836, 0.6956, 0.8953" \
+            "0.1085, 0.1245, 0.1635, 0.2403, 0.3987", \
+            "0.1387, 0.1547, 0.1937, 0.2709, 0.4303", \
+            "0.2114, 0.2282, 0.2685, 0.346, 0.5055", \
+            "0.3666, 0.3872, 0.4376, 0.523, 0.6836", \
+            "0.4872, 0.5105, 0.5705, 0.6681, 0.8328" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03292, 0.04688, 0.09043, 0.2098, 0.4913", \
-            "0.0332, 0.04724, 0.09102, 0.21, 0.4912", \
-            "0.03773, 0.05145, 0.09367, 0.2111, 0.4911", \
-            "0.06208, 0.07684, 0.1182, 0.2256, 0.4959", \
-            "0.08879, 0.1043, 0.1485, 0.2476, 0.5051" \
+            "0.03308, 0.04443, 0.08006, 0.1756, 0.4018", \
+            "0.03311, 0.04447, 0.08028, 0.176, 0.4018", \
+            "0.03848, 0.04948, 0.08363, 0.1772, 0.4024", \
+            "0.06572, 0.07674, 0.1105, 0.1943, 0.4086", \
+            "0.09531, 0.1063, 0.1425, 0.2202, 0.421" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1271, 0.1465, 0.1915, 0.2734, 0.4315", \
-            "0.1572, 0.1765, 0.2218, 0.3043, 0.4628", \
-            "0.2302, 0.2501, 0.2964, 0.3796, 0.5385", \
-            "0.3768, 0.4008, 0.4566, 0.549, 0.7119", \
-            "0.4846, 0.5119, 0.5772, 0.681, 0.8502" \
+            "0.1297, 0.1467, 0.1873, 0.2602, 0.3975", \
+            "0.1596, 0.1765, 0.2171, 0.2903, 0.4281", \
+            "0.2329, 0.2503, 0.2917, 0.3655, 0.5038", \
+            "0.3824, 0.4027, 0.4524, 0.5351, 0.6778", \
+            "0.4934, 0.5161, 0.5737, 0.6672, 0.8165" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03923, 0.05174, 0.08775, 0.1762, 0.3813", \
-            "0.03933, 0.05187, 0.08855, 0.1772, 0.3815", \
-            "0.04395, 0.05603, 0.09084, 0.178, 0.3819", \
-            "0.06891, 0.08133, 0.1162, 0.1974, 0.3916", \
-            "0.0959, 0.1086, 0.1451, 0.222, 0.4061" \
+            "0.04123, 0.0517, 0.08304, 0.1586, 0.3333", \
+            "0.04126, 0.05174, 0.08327, 0.1588, 0.3336", \
+            "0.046, 0.05603, 0.08626, 0.1603, 0.3341", \
+            "0.07305, 0.08271, 0.1126, 0.181, 0.3457", \
+            "0.1023, 0.1116, 0.1425, 0.2078, 0.3627" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1065, 0.125, 0.1698, 0.2619, 0.4577", \
-            "0.1373, 0.1559, 0.2009, 0.2939, 0.4898", \
-            "0.2111, 0.2308, 0.2773, 0.3706, 0.5666", \
-            "0.3658, 0.3905, 0.4482, 0.5485, 0.7451", \
-            "0.485, 0.5135, 0.5826, 0.6945, 0.8942" \
+            "0.1058, 0.1217, 0.1604, 0.237, 0.3954", \
+            "0.1365, 0.1524, 0.1912, 0.2682, 0.4274", \
+            "0.2104, 0.2271, 0.2673, 0.3448, 0.5042", \
+            "0.3659, 0.3866, 0.4369, 0.5223, 0.6829", \
+            "0.4865, 0.5098, 0.5698, 0.6674, 0.8321" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03211, 0.04597, 0.08973, 0.2095, 0.4913", \
-            "0.03208, 0.04625, 0.09016, 0.21, 0.4913", \
-            "0.03747, 0.05113, 0.09334, 0.211, 0.4912", \
-            "0.06222, 0.07682, 0.118, 0.2254, 0.4958", \
-            "0.08905, 0.1045, 0.1486, 0.2476, 0.5051" \
+            "0.03262, 0.04393, 0.07962, 0.1755, 0.4017", \
+            "0.0327, 0.04402, 0.07994, 0.1758, 0.4019", \
+            "0.03835, 0.0493, 0.08354, 0.177, 0.4023", \
+            "0.06584, 0.07681, 0.1105, 0.1943, 0.4087", \
+            "0.09545, 0.1064, 0.1426, 0.2202, 0.421" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1315, 0.1509, 0.1961, 0.278, 0.4362", \
-            "0.1608, 0.1802, 0.2256, 0.3083, 0.4668", \
-            "0.2321, 0.2521, 0.2985, 0.3819, 0.5407", \
-            "0.3775, 0.4015, 0.4573, 0.5498, 0.7127", \
-            "0.4849, 0.5123, 0.5776, 0.6813, 0.8505" \
+            "0.1328, 0.1499, 0.1906, 0.2636, 0.4008", \
+            "0.1623, 0.1793, 0.2199, 0.2932, 0.4311", \
+            "0.2344, 0.2518, 0.2934, 0.3672, 0.5055", \
+            "0.3829, 0.4032, 0.4529, 0.5357, 0.6784", \
+            "0.4937, 0.5164, 0.5739, 0.6674, 0.8167" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03939, 0.052, 0.08799, 0.1762, 0.3815", \
-            "0.0395, 0.05209, 0.0886, 0.1775, 0.3816", \
-            "0.0439, 0.05606, 0.09135, 0.1783, 0.3819", \
-            "0.06871, 0.08108, 0.1164, 0.1973, 0.3917", \
-            "0.09557, 0.1083, 0.1449, 0.2219, 0.4061" \
+            "0.04135, 0.05183, 0.08319, 0.1586, 0.3334", \
+            "0.04137, 0.05193, 0.0834, 0.1589, 0.3338", \
+            "0.04602, 0.05612, 0.08626, 0.1604, 0.3342", \
+            "0.07293, 0.0826, 0.1125, 0.181, 0.3458", \
+            "0.1021, 0.1116, 0.1424, 0.2078, 0.3627" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09363, 0.1122, 0.1573, 0.2497, 0.446", \
-            "0.1217, 0.1403, 0.1855, 0.2783, 0.4743", \
-            "0.1886, 0.2097, 0.2581, 0.3522, 0.5481", \
-            "0.314, 0.3418, 0.4066, 0.5102, 0.7064", \
-            "0.4103, 0.4414, 0.5191, 0.6393, 0.8394" \
+            "0.09501, 0.111, 0.1498, 0.2266, 0.3853", \
+            "0.1237, 0.1397, 0.1785, 0.2555, 0.4149", \
+            "0.1937, 0.2114, 0.2529, 0.3307, 0.4901", \
+            "0.3279, 0.351, 0.4074, 0.4959, 0.6556", \
+            "0.4323, 0.4582, 0.5257, 0.631, 0.7958" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03179, 0.0456, 0.0896, 0.2095, 0.4912", \
-            "0.03177, 0.04589, 0.08995, 0.21, 0.491", \
-            "0.04392, 0.05708, 0.09761, 0.2127, 0.4915", \
-            "0.077, 0.09323, 0.1345, 0.2328, 0.4989", \
-            "0.1066, 0.1246, 0.1738, 0.2649, 0.5115" \
+            "0.03253, 0.04382, 0.07955, 0.1754, 0.4018", \
+            "0.03255, 0.04384, 0.07962, 0.1757, 0.4021", \
+            "0.0445, 0.05478, 0.08698, 0.1782, 0.4021", \
+            "0.08115, 0.09328, 0.1267, 0.2021, 0.4112", \
+            "0.1133, 0.127, 0.1663, 0.2381, 0.428" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1187, 0.1382, 0.1834, 0.2656, 0.4243", \
-            "0.1438, 0.1632, 0.2084, 0.291, 0.4496", \
-            "0.2123, 0.2331, 0.281, 0.3649, 0.5237", \
-            "0.3413, 0.368, 0.4297, 0.5255, 0.6887", \
-            "0.4422, 0.4723, 0.5456, 0.6569, 0.827" \
+            "0.124, 0.1411, 0.1818, 0.2549, 0.3925", \
+            "0.1503, 0.1673, 0.2079, 0.2812, 0.4192", \
+            "0.2216, 0.2393, 0.2815, 0.3555, 0.4939", \
+            "0.3607, 0.383, 0.4376, 0.5229, 0.665", \
+            "0.4697, 0.4948, 0.5592, 0.6594, 0.8087" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03878, 0.05134, 0.08753, 0.1758, 0.3814", \
-            "0.03866, 0.05135, 0.08825, 0.1767, 0.3814", \
-            "0.04955, 0.06109, 0.09452, 0.1795, 0.3821", \
-            "0.08494, 0.09832, 0.1324, 0.2071, 0.3966", \
-            "0.1159, 0.1311, 0.1706, 0.2405, 0.4139" \
+            "0.04113, 0.05159, 0.08289, 0.1585, 0.3334", \
+            "0.04111, 0.05156, 0.0831, 0.159, 0.3336", \
+            "0.05078, 0.06006, 0.08881, 0.1611, 0.3343", \
+            "0.08962, 0.09976, 0.1283, 0.1896, 0.349", \
+            "0.123, 0.1344, 0.1667, 0.2254, 0.3697" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1275, 0.1471, 0.1922, 0.2848, 0.4807", \
-            "0.1598, 0.1786, 0.2241, 0.3173, 0.5131", \
-            "0.2277, 0.2463, 0.2913, 0.3849, 0.5808", \
-            "0.3394, 0.3589, 0.4053, 0.4986, 0.6938", \
-            "0.4176, 0.4383, 0.4865, 0.5813, 0.7782" \
+            "0.1167, 0.1333, 0.1722, 0.249, 0.4079", \
+            "0.149, 0.1651, 0.204, 0.2811, 0.4409", \
+            "0.2106, 0.2265, 0.2651, 0.3419, 0.5019", \
+            "0.3081, 0.3244, 0.3638, 0.441, 0.6003", \
+            "0.3762, 0.3932, 0.4339, 0.5119, 0.6727" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0331, 0.04704, 0.09071, 0.2098, 0.4913", \
-            "0.03332, 0.04715, 0.09135, 0.2108, 0.4913", \
-            "0.03331, 0.04703, 0.0904, 0.2104, 0.4911", \
-            "0.0371, 0.05071, 0.09346, 0.2102, 0.4891", \
-            "0.0425, 0.05621, 0.09746, 0.214, 0.4927" \
+            "0.0332, 0.04456, 0.08017, 0.1757, 0.4018", \
+            "0.03319, 0.04464, 0.08025, 0.176, 0.4021", \
+            "0.03329, 0.04454, 0.07984, 0.1755, 0.4021", \
+            "0.03633, 0.0473, 0.08205, 0.1762, 0.4011", \
+            "0.04119, 0.05194, 0.08555, 0.1786, 0.4042" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1387, 0.1581, 0.2031, 0.2853, 0.4435", \
-            "0.1707, 0.1901, 0.2354, 0.3188, 0.4771", \
-            "0.2415, 0.2603, 0.3049, 0.3879, 0.5467", \
-            "0.3643, 0.3837, 0.4291, 0.512, 0.6697", \
-            "0.4567, 0.4766, 0.5233, 0.6073, 0.7672" \
+            "0.1322, 0.1491, 0.1897, 0.2627, 0.4003", \
+            "0.1643, 0.1813, 0.2219, 0.2953, 0.4337", \
+            "0.2297, 0.2462, 0.2861, 0.3593, 0.4978", \
+            "0.3377, 0.3545, 0.3951, 0.4684, 0.6064", \
+            "0.4197, 0.4367, 0.478, 0.552, 0.6916" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03941, 0.05201, 0.08808, 0.1762, 0.3817", \
-            "0.03951, 0.05212, 0.0882, 0.1772, 0.3815", \
-            "0.03855, 0.05072, 0.08762, 0.1772, 0.3814", \
-            "0.04126, 0.05347, 0.08921, 0.1763, 0.3789", \
-            "0.04575, 0.05763, 0.09312, 0.1799, 0.3831" \
+            "0.04135, 0.05187, 0.08322, 0.1587, 0.3334", \
+            "0.0414, 0.05188, 0.08338, 0.1591, 0.3338", \
+            "0.04072, 0.05098, 0.0823, 0.1585, 0.3334", \
+            "0.04267, 0.05298, 0.0841, 0.1591, 0.3323", \
+            "0.04617, 0.0561, 0.08661, 0.1611, 0.3361" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1275, 0.1471, 0.1922, 0.2848, 0.4807", \
-            "0.1598, 0.1786, 0.2241, 0.3173, 0.5131", \
-            "0.2277, 0.2463, 0.2913, 0.3849, 0.5808", \
-            "0.3394, 0.3589, 0.4066, 0.5102, 0.7064", \
-            "0.4176, 0.4414, 0.5191, 0.6393, 0.8394" \
+            "0.1167, 0.1333, 0.1722, 0.249, 0.4079", \
+            "0.149, 0.1651, 0.204, 0.2811, 0.4409", \
+            "0.2106, 0.2265, 0.2651, 0.3419, 0.5019", \
+            "0.3279, 0.351, 0.4074, 0.4959, 0.6556", \
+            "0.4323, 0.4582, 0.5257, 0.631, 0.7958" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0331, 0.04704, 0.09071, 0.2098, 0.4913", \
-            "0.03332, 0.04715, 0.09135, 0.2108, 0.4913", \
-            "0.04392, 0.05708, 0.09761, 0.2127, 0.4915", \
-            "0.077, 0.09323, 0.1345, 0.2328, 0.4989", \
-            "0.1066, 0.1246, 0.1738, 0.2649, 0.5115" \
+            "0.0332, 0.04456, 0.08017, 0.1757, 0.4018", \
+            "0.03319, 0.04464, 0.08025, 0.176, 0.4021", \
+            "0.0445, 0.05478, 0.08698, 0.1782, 0.4021", \
+            "0.08115, 0.09328, 0.1267, 0.2021, 0.4112", \
+            "0.1133, 0.127, 0.1663, 0.2381, 0.428" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1387, 0.1581, 0.2031, 0.2853, 0.4435", \
-            "0.1707, 0.1901, 0.2354, 0.3188, 0.4771", \
-            "0.2415, 0.2603, 0.3049, 0.3879, 0.5467", \
-            "0.3643, 0.3837, 0.4297, 0.5255, 0.6887", \
-            "0.4567, 0.4766, 0.5456, 0.6569, 0.827" \
+            "0.1322, 0.1491, 0.1897, 0.2627, 0.4003", \
+            "0.1643, 0.1813, 0.2219, 0.2953, 0.4337", \
+            "0.2297, 0.2462, 0.2861, 0.3593, 0.4978", \
+            "0.3607, 0.383, 0.4376, 0.5229, 0.665", \
+            "0.4697, 0.4948, 0.5592, 0.6594, 0.8087" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03941, 0.05201, 0.08808, 0.1762, 0.3817", \
-            "0.03951, 0.05212, 0.08825, 0.1772, 0.3815", \
-            "0.04955, 0.06109, 0.09452, 0.1795, 0.3821", \
-            "0.08494, 0.09832, 0.1324, 0.2071, 0.3966", \
-            "0.1159, 0.1311, 0.1706, 0.2405, 0.4139" \
+            "0.04135, 0.05187, 0.08322, 0.1587, 0.3334", \
+            "0.0414, 0.05188, 0.08338, 0.1591, 0.3338", \
+            "0.05078, 0.06006, 0.08881, 0.1611, 0.3343", \
+            "0.08962, 0.09976, 0.1283, 0.1896, 0.349", \
+            "0.123, 0.1344, 0.1667, 0.2254, 0.3697" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02907, 0.02871, 0.02896, 0.02999, 0.03046", \
-            "0.02942, 0.0286, 0.02906, 0.02943, 0.02988", \
-            "0.03168, 0.03026, 0.02978, 0.0304, 0.03091", \
-            "0.04567, 0.04173, 0.03862, 0.03746, 0.03733", \
-            "0.0653, 0.05934, 0.05318, 0.05017, 0.04896" \
+            "0.03171, 0.03085, 0.03107, 0.03189, 0.03251", \
+            "0.03205, 0.03075, 0.03069, 0.03164, 0.03196", \
+            "0.03491, 0.03277, 0.03182, 0.03217, 0.03297", \
+            "0.05167, 0.04648, 0.04175, 0.03988, 0.03952", \
+            "0.07419, 0.06691, 0.05784, 0.05344, 0.05158" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03675, 0.03762, 0.03776, 0.03829, 0.03841", \
-            "0.03915, 0.03747, 0.03735, 0.03798, 0.03797", \
-            "0.04184, 0.0394, 0.03841, 0.03887, 0.03924", \
-            "0.05675, 0.052, 0.04766, 0.04643, 0.04634", \
-            "0.07666, 0.07029, 0.06247, 0.05923, 0.05818" \
+            "0.03995, 0.04034, 0.03969, 0.0404, 0.04072", \
+            "0.04275, 0.04015, 0.03943, 0.0402, 0.04039", \
+            "0.04584, 0.04247, 0.04054, 0.04085, 0.04139", \
+            "0.06325, 0.05735, 0.05091, 0.04884, 0.04858", \
+            "0.08578, 0.07827, 0.06728, 0.06238, 0.06074" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0227, 0.02226, 0.02294, 0.02367, 0.02409", \
-            "0.02282, 0.02218, 0.02245, 0.02316, 0.0236", \
-            "0.02518, 0.0238, 0.02336, 0.024, 0.02454", \
-            "0.03923, 0.03528, 0.03218, 0.03103, 0.0309", \
-            "0.05886, 0.05289, 0.04673, 0.04373, 0.04253" \
+            "0.0273, 0.02638, 0.02669, 0.02756, 0.02818", \
+            "0.02749, 0.02624, 0.02648, 0.02726, 0.02762", \
+            "0.0304, 0.02827, 0.02735, 0.02772, 0.02856", \
+            "0.0472, 0.042, 0.03726, 0.0354, 0.03505", \
+            "0.06972, 0.06243, 0.05335, 0.04895, 0.0471" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04238, 0.04408, 0.0438, 0.0446, 0.04418", \
-            "0.04551, 0.04386, 0.04384, 0.04427, 0.04433", \
-            "0.04821, 0.04577, 0.04476, 0.04524, 0.04554", \
-            "0.06306, 0.0583, 0.05398, 0.05276, 0.05268", \
-            "0.08298, 0.0766, 0.0688, 0.06556, 0.06452" \
+            "0.0439, 0.04485, 0.04412, 0.04489, 0.0454", \
+            "0.04721, 0.04463, 0.04387, 0.04462, 0.04483", \
+            "0.05025, 0.0469, 0.04496, 0.04526, 0.04579", \
+            "0.06761, 0.06173, 0.05529, 0.05324, 0.05298", \
+            "0.09015, 0.08264, 0.07167, 0.06678, 0.06514" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02109, 0.02076, 0.02171, 0.02252, 0.02294", \
-            "0.01996, 0.01944, 0.01983, 0.02084, 0.02113", \
-            "0.02423, 0.0223, 0.02168, 0.02209, 0.0226", \
-            "0.04744, 0.04236, 0.03808, 0.03683, 0.03666", \
-            "0.0789, 0.0721, 0.06385, 0.06053, 0.05934" \
+            "0.02575, 0.02489, 0.02547, 0.0263, 0.02687", \
+            "0.02497, 0.02383, 0.02407, 0.02509, 0.02541", \
+            "0.03035, 0.02756, 0.02621, 0.02648, 0.02708", \
+            "0.0568, 0.05062, 0.04403, 0.04179, 0.04132", \
+            "0.09107, 0.08345, 0.07174, 0.06647, 0.06448" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04699, 0.04735, 0.04807, 0.04838, 0.04944", \
-            "0.04763, 0.04613, 0.04643, 0.0469, 0.04706", \
-            "0.05266, 0.04984, 0.04853, 0.04907, 0.04914", \
-            "0.07736, 0.07174, 0.0658, 0.06426, 0.06408", \
-            "0.1092, 0.1023, 0.09214, 0.08815, 0.08698" \
+            "0.04894, 0.04887, 0.04843, 0.04932, 0.05016", \
+            "0.05049, 0.04795, 0.04736, 0.04828, 0.04844", \
+            "0.05607, 0.05228, 0.04995, 0.05012, 0.05052", \
+            "0.0839, 0.07725, 0.06863, 0.06597, 0.06557", \
+            "0.1183, 0.1105, 0.09685, 0.0906, 0.08874" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04983, 0.05214, 0.05224, 0.0528, 0.05319", \
-            "0.05327, 0.05251, 0.05302, 0.05319, 0.05286", \
-            "0.05652, 0.05563, 0.0557, 0.05654, 0.05687", \
-            "0.07071, 0.06933, 0.06891, 0.06936, 0.06984", \
-            "0.09142, 0.08949, 0.08832, 0.0884, 0.08895" \
+            "0.04958, 0.05099, 0.05098, 0.05163, 0.05185", \
+            "0.05265, 0.05134, 0.05147, 0.05211, 0.05279", \
+            "0.0559, 0.05445, 0.05435, 0.05501, 0.05578", \
+            "0.07034, 0.06846, 0.06778, 0.06821, 0.06882", \
+            "0.09161, 0.08906, 0.08755, 0.08746, 0.08817" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0341, 0.03608, 0.03572, 0.03661, 0.03702", \
-            "0.03798, 0.0363, 0.03614, 0.03674, 0.03705", \
-            "0.04063, 0.03885, 0.03865, 0.03933, 0.03977", \
-            "0.05421, 0.05206, 0.05138, 0.0519, 0.05236", \
-            "0.07448, 0.0718, 0.07037, 0.07044, 0.07096" \
+            "0.034, 0.03474, 0.03379, 0.03449, 0.03534", \
+            "0.03755, 0.03497, 0.03422, 0.03493, 0.03519", \
+            "0.04036, 0.03767, 0.0368, 0.03747, 0.03808", \
+            "0.05417, 0.05118, 0.04982, 0.05028, 0.05093", \
+            "0.07475, 0.07131, 0.06915, 0.06904, 0.06971" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03546, 0.03645, 0.03698, 0.03766, 0.03806", \
-            "0.03662, 0.03597, 0.03643, 0.03701, 0.037", \
-            "0.04037, 0.03897, 0.03869, 0.03931, 0.03973", \
-            "0.05908, 0.05584, 0.0535, 0.0531, 0.05325", \
-            "0.08516, 0.0808, 0.07608, 0.07447, 0.07414" \
+            "0.03767, 0.03794, 0.03823, 0.03896, 0.03936", \
+            "0.03881, 0.03759, 0.03777, 0.0386, 0.0391", \
+            "0.04313, 0.04101, 0.04028, 0.04075, 0.04143", \
+            "0.06357, 0.05954, 0.0559, 0.055, 0.05507", \
+            "0.09134, 0.08625, 0.07964, 0.07696, 0.07633" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04054, 0.04172, 0.0419, 0.04249, 0.04323", \
-            "0.04281, 0.04122, 0.04129, 0.04182, 0.04206", \
-            "0.04665, 0.04434, 0.04359, 0.0442, 0.04446", \
-            "0.06579, 0.0619, 0.05859, 0.05808, 0.05822", \
-            "0.09183, 0.08705, 0.08125, 0.0793, 0.07897" \
+            "0.04147, 0.04181, 0.04111, 0.0419, 0.04275", \
+            "0.04402, 0.04146, 0.04079, 0.0416, 0.04181", \
+            "0.04822, 0.04497, 0.04337, 0.0438, 0.0443", \
+            "0.06904, 0.06421, 0.05923, 0.05812, 0.05825", \
+            "0.09652, 0.09092, 0.083, 0.07982, 0.07923" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005366;
-      rise_capacitance : 0.005366;
-      rise_capacitance_range (0.005365, 0.005366);
-      fall_capacitance : 0.005365;
-      fall_capacitance_range (0.005365, 0.005365);
+      capacitance : 0.005401;
+      rise_capacitance : 0.005401;
+      rise_capacitance_range (0.0054, 0.005401);
+      fall_capacitance : 0.005401;
+      fall_capacitance_range (0.005401, 0.005401);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00189");
+          values ("-0.001839");
         }
         fall_power (scalar) {
-          values ("0.009688");
+          values ("0.009747");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005386;
-      rise_capacitance : 0.005387;
-      rise_capacitance_range (0.005304, 0.005387);
-      fall_capacitance : 0.005386;
-      fall_capacitance_range (0.005304, 0.005386);
+      capacitance : 0.005479;
+      rise_capacitance : 0.005478;
+      rise_capacitance_range (0.005415, 0.005541);
+      fall_capacitance : 0.005479;
+      fall_capacitance_range (0.005416, 0.005541);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0007649");
+          values ("-0.0008116");
         }
         fall_power (scalar) {
-          values ("0.008534");
+          values ("0.008687");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01529;
-      rise_capacitance : 0.01529;
-      rise_capacitance_range (0.009927, 0.01529);
-      fall_capacitance : 0.01529;
-      fall_capacitance_range (0.009928, 0.01529);
+      capacitance : 0.01172;
+      rise_capacitance : 0.01172;
+      rise_capacitance_range (0.009874, 0.01357);
+      fall_capacitance : 0.01172;
+      fall_capacitance_range (0.009874, 0.01357);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002356");
+          values ("-0.002893");
         }
         fall_power (scalar) {
-          values ("0.01949");
+          values ("0.01762");
         }
       }
     }

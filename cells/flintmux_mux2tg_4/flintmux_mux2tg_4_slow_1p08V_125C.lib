@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 34.4736;
-    cell_leakage_power : 2107;
+    area : 30.8448;
+    cell_leakage_power : 2340;
     leakage_power () {
-      value : 1865;
+      value : 2235;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2135;
+      value : 2505;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2617;
+      value : 2987;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1980;
+      value : 2077;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1714;
+      value : 1810;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2887;
+      value : 3257;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1696;
+      value : 1792;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1962;
+      value : 2058;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.269, 0.3137, 0.4194, 0.6438, 1.126", \
-            "0.303, 0.3483, 0.4541, 0.6778, 1.16", \
-            "0.4026, 0.4481, 0.5546, 0.7782, 1.261", \
-            "0.7076, 0.7607, 0.8764, 1.103, 1.585", \
-            "0.9687, 1.034, 1.169, 1.405, 1.887" \
+            "0.2603, 0.299, 0.3896, 0.5732, 0.965", \
+            "0.2946, 0.3335, 0.4241, 0.6081, 0.9992", \
+            "0.395, 0.4339, 0.5247, 0.7096, 1.101", \
+            "0.7012, 0.747, 0.8474, 1.036, 1.426", \
+            "0.9626, 1.018, 1.137, 1.337, 1.728" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07807, 0.1089, 0.2113, 0.5011, 1.183", \
-            "0.07885, 0.1093, 0.2125, 0.5012, 1.183", \
-            "0.07849, 0.1091, 0.2125, 0.5011, 1.183", \
-            "0.1044, 0.134, 0.2287, 0.5069, 1.183", \
-            "0.1437, 0.176, 0.2656, 0.5258, 1.189" \
+            "0.07777, 0.103, 0.1859, 0.4179, 0.9668", \
+            "0.07793, 0.103, 0.1863, 0.4181, 0.9668", \
+            "0.07801, 0.1032, 0.1863, 0.418, 0.9668", \
+            "0.1067, 0.1305, 0.2066, 0.4264, 0.9679", \
+            "0.1499, 0.1752, 0.2476, 0.4498, 0.9765" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3142, 0.3635, 0.4722, 0.6741, 1.071", \
-            "0.3491, 0.398, 0.5066, 0.7081, 1.105", \
-            "0.4492, 0.4983, 0.6077, 0.8094, 1.206", \
-            "0.7549, 0.8095, 0.9268, 1.133, 1.531", \
-            "1.008, 1.072, 1.206, 1.426, 1.829" \
+            "0.3159, 0.3598, 0.4575, 0.634, 0.9763", \
+            "0.3508, 0.394, 0.4916, 0.6683, 1.01", \
+            "0.4505, 0.4938, 0.5917, 0.7694, 1.111", \
+            "0.7571, 0.8048, 0.91, 1.093, 1.435", \
+            "1.013, 1.068, 1.188, 1.384, 1.733" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09617, 0.1256, 0.2108, 0.4246, 0.9276", \
-            "0.09653, 0.1261, 0.2116, 0.4248, 0.9275", \
-            "0.09631, 0.1259, 0.2111, 0.425, 0.9275", \
-            "0.1198, 0.1484, 0.2288, 0.4333, 0.9293", \
-            "0.1578, 0.1877, 0.2663, 0.4608, 0.9427" \
+            "0.1, 0.125, 0.1982, 0.3805, 0.8062", \
+            "0.1001, 0.1251, 0.1987, 0.3809, 0.8061", \
+            "0.1001, 0.1252, 0.1987, 0.381, 0.8062", \
+            "0.1248, 0.1486, 0.2174, 0.3909, 0.8088", \
+            "0.1658, 0.19, 0.257, 0.4211, 0.8251" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.258, 0.3015, 0.4062, 0.6301, 1.113", \
-            "0.2923, 0.3366, 0.4413, 0.6644, 1.147", \
-            "0.3947, 0.4391, 0.5444, 0.7676, 1.25", \
-            "0.7045, 0.7572, 0.8722, 1.099, 1.581", \
-            "0.9662, 1.031, 1.166, 1.402, 1.884" \
+            "0.2538, 0.292, 0.3819, 0.5652, 0.957", \
+            "0.2882, 0.3267, 0.4166, 0.6003, 0.9914", \
+            "0.3903, 0.4287, 0.5189, 0.7034, 1.095", \
+            "0.6995, 0.7451, 0.8451, 1.034, 1.424", \
+            "0.9612, 1.016, 1.135, 1.335, 1.727" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0756, 0.1064, 0.2095, 0.5007, 1.183", \
-            "0.07615, 0.1067, 0.2104, 0.5005, 1.183", \
-            "0.07612, 0.1072, 0.2104, 0.5008, 1.183", \
-            "0.1035, 0.1331, 0.2281, 0.5065, 1.183", \
-            "0.1437, 0.1756, 0.2655, 0.5255, 1.189" \
+            "0.07648, 0.1015, 0.1848, 0.4175, 0.9667", \
+            "0.07673, 0.1018, 0.1851, 0.4179, 0.9668", \
+            "0.07678, 0.1019, 0.1853, 0.4178, 0.9668", \
+            "0.1065, 0.1301, 0.2061, 0.4263, 0.968", \
+            "0.15, 0.1752, 0.2475, 0.4498, 0.9767" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3243, 0.3737, 0.483, 0.6849, 1.082", \
-            "0.3586, 0.408, 0.5168, 0.7185, 1.115", \
-            "0.4567, 0.5062, 0.6161, 0.8178, 1.215", \
-            "0.7581, 0.813, 0.9306, 1.137, 1.534", \
-            "1.01, 1.074, 1.208, 1.428, 1.831" \
+            "0.3232, 0.3671, 0.4651, 0.6417, 0.984", \
+            "0.3576, 0.4011, 0.4989, 0.6758, 1.018", \
+            "0.456, 0.4994, 0.5976, 0.7755, 1.118", \
+            "0.7596, 0.8075, 0.9129, 1.096, 1.438", \
+            "1.014, 1.069, 1.19, 1.386, 1.734" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09662, 0.1263, 0.211, 0.425, 0.9274", \
-            "0.09702, 0.1266, 0.212, 0.4247, 0.9275", \
-            "0.09696, 0.1266, 0.2123, 0.4248, 0.9275", \
-            "0.1197, 0.1485, 0.229, 0.4333, 0.9293", \
-            "0.1574, 0.1874, 0.2662, 0.4606, 0.9428" \
+            "0.1003, 0.1254, 0.1985, 0.3806, 0.8063", \
+            "0.1003, 0.1254, 0.199, 0.3809, 0.8062", \
+            "0.1003, 0.1255, 0.1992, 0.381, 0.8061", \
+            "0.1248, 0.1487, 0.2176, 0.3911, 0.8088", \
+            "0.1656, 0.1899, 0.257, 0.4212, 0.8254" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2242, 0.2683, 0.3737, 0.5974, 1.08", \
-            "0.2531, 0.2977, 0.4029, 0.6261, 1.109", \
-            "0.3475, 0.392, 0.4972, 0.7205, 1.203", \
-            "0.6122, 0.6732, 0.7968, 1.025, 1.507", \
-            "0.8142, 0.8902, 1.044, 1.284, 1.766" \
+            "0.2251, 0.2635, 0.3538, 0.5376, 0.929", \
+            "0.2557, 0.2943, 0.3846, 0.5686, 0.9596", \
+            "0.3517, 0.3901, 0.4803, 0.6648, 1.056", \
+            "0.6316, 0.683, 0.7894, 0.9785, 1.368", \
+            "0.8492, 0.9126, 1.046, 1.249, 1.638" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07501, 0.1058, 0.2091, 0.5007, 1.183", \
-            "0.07546, 0.1062, 0.2095, 0.5006, 1.183", \
-            "0.07559, 0.1062, 0.2107, 0.5004, 1.183", \
-            "0.1295, 0.159, 0.2439, 0.5132, 1.185", \
-            "0.1803, 0.2183, 0.3005, 0.5398, 1.196" \
+            "0.07632, 0.1013, 0.1847, 0.4175, 0.9666", \
+            "0.07651, 0.1015, 0.185, 0.4179, 0.9668", \
+            "0.07668, 0.1018, 0.1853, 0.4179, 0.9666", \
+            "0.1318, 0.1544, 0.2204, 0.4318, 0.9694", \
+            "0.1892, 0.2161, 0.2818, 0.4638, 0.9813" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2936, 0.3432, 0.4528, 0.6548, 1.051", \
-            "0.3183, 0.3676, 0.4768, 0.6785, 1.075", \
-            "0.4063, 0.4554, 0.5649, 0.7665, 1.163", \
-            "0.6835, 0.7438, 0.8678, 1.079, 1.476", \
-            "0.8918, 0.9651, 1.115, 1.34, 1.744" \
+            "0.3022, 0.3463, 0.4444, 0.6215, 0.9639", \
+            "0.3296, 0.373, 0.4711, 0.6483, 0.9902", \
+            "0.4199, 0.4632, 0.5613, 0.7391, 1.081", \
+            "0.713, 0.7641, 0.8732, 1.057, 1.4", \
+            "0.9399, 1.001, 1.133, 1.332, 1.679" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09541, 0.125, 0.2102, 0.4247, 0.9274", \
-            "0.09564, 0.1249, 0.2111, 0.4247, 0.9275", \
-            "0.09488, 0.125, 0.2113, 0.4246, 0.9275", \
-            "0.1457, 0.1724, 0.2455, 0.4429, 0.9324", \
-            "0.2026, 0.2337, 0.3035, 0.4805, 0.9551" \
+            "0.09983, 0.1248, 0.198, 0.3804, 0.8061", \
+            "0.09993, 0.1248, 0.1983, 0.3806, 0.8062", \
+            "0.09976, 0.1248, 0.1986, 0.3809, 0.8062", \
+            "0.1484, 0.1694, 0.2305, 0.3976, 0.8112", \
+            "0.2101, 0.2336, 0.2912, 0.437, 0.8331" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3101, 0.3598, 0.4661, 0.69, 1.173", \
-            "0.3478, 0.3931, 0.4989, 0.7223, 1.205", \
-            "0.4536, 0.499, 0.6055, 0.8289, 1.312", \
-            "0.7223, 0.7682, 0.8743, 1.096, 1.578", \
-            "0.916, 0.9638, 1.072, 1.295, 1.775" \
+            "0.2804, 0.3231, 0.4135, 0.5971, 0.9893", \
+            "0.3179, 0.3568, 0.4473, 0.6312, 1.022", \
+            "0.4228, 0.4617, 0.5526, 0.7374, 1.128", \
+            "0.6629, 0.702, 0.7928, 0.9762, 1.366", \
+            "0.8312, 0.8714, 0.9634, 1.148, 1.537" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07841, 0.1092, 0.2116, 0.5014, 1.183", \
-            "0.07889, 0.11, 0.2124, 0.5013, 1.183", \
-            "0.07887, 0.1099, 0.2124, 0.5014, 1.183", \
-            "0.08125, 0.1112, 0.2121, 0.499, 1.182", \
-            "0.08724, 0.1167, 0.2163, 0.4999, 1.178" \
+            "0.07798, 0.1032, 0.1861, 0.418, 0.9668", \
+            "0.07814, 0.1032, 0.1865, 0.4184, 0.9667", \
+            "0.07816, 0.1034, 0.1867, 0.4184, 0.9668", \
+            "0.07997, 0.1045, 0.1864, 0.4162, 0.9654", \
+            "0.0845, 0.1087, 0.1895, 0.4178, 0.9633" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3442, 0.3929, 0.5021, 0.7049, 1.102", \
-            "0.379, 0.4282, 0.537, 0.7387, 1.135", \
-            "0.4831, 0.5326, 0.6425, 0.844, 1.241", \
-            "0.7564, 0.8053, 0.9136, 1.112, 1.508", \
-            "0.9623, 1.012, 1.122, 1.323, 1.715" \
+            "0.3226, 0.3658, 0.4636, 0.6404, 0.9836", \
+            "0.358, 0.4014, 0.4991, 0.6757, 1.018", \
+            "0.4614, 0.5049, 0.603, 0.781, 1.123", \
+            "0.7081, 0.7511, 0.8484, 1.024, 1.365", \
+            "0.8888, 0.9323, 1.03, 1.208, 1.548" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09662, 0.1262, 0.2113, 0.4246, 0.9275", \
-            "0.09699, 0.1264, 0.2119, 0.425, 0.9275", \
-            "0.097, 0.1264, 0.2118, 0.4249, 0.9275", \
-            "0.09619, 0.1249, 0.2085, 0.4205, 0.9259", \
-            "0.09976, 0.1287, 0.2129, 0.422, 0.9187" \
+            "0.1003, 0.1253, 0.1987, 0.3807, 0.8062", \
+            "0.1004, 0.1255, 0.1991, 0.3808, 0.8063", \
+            "0.1004, 0.1255, 0.199, 0.3811, 0.8062", \
+            "0.09982, 0.1245, 0.1971, 0.3773, 0.804", \
+            "0.1021, 0.127, 0.1995, 0.3796, 0.8009" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3101, 0.3598, 0.4661, 0.69, 1.173", \
-            "0.3478, 0.3931, 0.4989, 0.7223, 1.205", \
-            "0.4536, 0.499, 0.6055, 0.8289, 1.312", \
-            "0.7223, 0.7682, 0.8743, 1.096, 1.578", \
-            "0.916, 0.9638, 1.072, 1.295, 1.775" \
+            "0.2804, 0.3231, 0.4135, 0.5971, 0.9893", \
+            "0.3179, 0.3568, 0.4473, 0.6312, 1.022", \
+            "0.4228, 0.4617, 0.5526, 0.7374, 1.128", \
+            "0.6629, 0.702, 0.7928, 0.9785, 1.368", \
+            "0.8492, 0.9126, 1.046, 1.249, 1.638" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07841, 0.1092, 0.2116, 0.5014, 1.183", \
-            "0.07889, 0.11, 0.2124, 0.5013, 1.183", \
-            "0.07887, 0.1099, 0.2124, 0.5014, 1.183", \
-            "0.1295, 0.159, 0.2439, 0.5132, 1.185", \
-            "0.1803, 0.2183, 0.3005, 0.5398, 1.196" \
+            "0.07798, 0.1032, 0.1861, 0.418, 0.9668", \
+            "0.07814, 0.1032, 0.1865, 0.4184, 0.9668", \
+            "0.07816, 0.1034, 0.1867, 0.4184, 0.9668", \
+            "0.1318, 0.1544, 0.2204, 0.4318, 0.9694", \
+            "0.1892, 0.2161, 0.2818, 0.4638, 0.9813" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3442, 0.3929, 0.5021, 0.7049, 1.102", \
-            "0.379, 0.4282, 0.537, 0.7387, 1.135", \
-            "0.4831, 0.5326, 0.6425, 0.844, 1.241", \
-            "0.7564, 0.8053, 0.9136, 1.112, 1.508", \
-            "0.9623, 1.012, 1.122, 1.34, 1.744" \
+            "0.3226, 0.3658, 0.4636, 0.6404, 0.9836", \
+            "0.358, 0.4014, 0.4991, 0.6757, 1.018", \
+            "0.4614, 0.5049, 0.603, 0.781, 1.123", \
+            "0.713, 0.7641, 0.8732, 1.057, 1.4", \
+            "0.9399, 1.001, 1.133, 1.332, 1.679" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09662, 0.1262, 0.2113, 0.4247, 0.9275", \
-            "0.09699, 0.1264, 0.2119, 0.425, 0.9275", \
-            "0.097, 0.1264, 0.2118, 0.4249, 0.9275", \
-            "0.1457, 0.1724, 0.2455, 0.4429, 0.9324", \
-            "0.2026, 0.2337, 0.3035, 0.4805, 0.9551" \
+            "0.1003, 0.1253, 0.1987, 0.3807, 0.8062", \
+            "0.1004, 0.1255, 0.1991, 0.3808, 0.8063", \
+            "0.1004, 0.1255, 0.199, 0.3811, 0.8062", \
+            "0.1484, 0.1694, 0.2305, 0.3976, 0.8112", \
+            "0.2101, 0.2336, 0.2912, 0.437, 0.8331" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01756, 0.01829, 0.01888, 0.01953, 0.01981", \
-            "0.01798, 0.01811, 0.01865, 0.01922, 0.01951", \
-            "0.01792, 0.01801, 0.01847, 0.01903, 0.01939", \
-            "0.01898, 0.01868, 0.01873, 0.0191, 0.01952", \
-            "0.02126, 0.02041, 0.02001, 0.02011, 0.02045" \
+            "0.01869, 0.01929, 0.01994, 0.0206, 0.02103", \
+            "0.01907, 0.01913, 0.01974, 0.02036, 0.02072", \
+            "0.019, 0.01901, 0.01949, 0.02012, 0.02057", \
+            "0.02038, 0.01986, 0.01978, 0.02015, 0.02063", \
+            "0.02323, 0.02192, 0.02121, 0.02121, 0.02154" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02014, 0.02362, 0.02403, 0.02457, 0.02481", \
-            "0.02315, 0.02325, 0.0238, 0.02439, 0.02457", \
-            "0.02328, 0.0232, 0.02367, 0.02425, 0.02451", \
-            "0.02461, 0.024, 0.0239, 0.02431, 0.02472", \
-            "0.02702, 0.02584, 0.02516, 0.02525, 0.02561" \
+            "0.02114, 0.02481, 0.02521, 0.02569, 0.02617", \
+            "0.02462, 0.02449, 0.02504, 0.02565, 0.02595", \
+            "0.02471, 0.02443, 0.02482, 0.02549, 0.02588", \
+            "0.02637, 0.02544, 0.0251, 0.0255, 0.02599", \
+            "0.02935, 0.02767, 0.02655, 0.02649, 0.02687" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01375, 0.01421, 0.01484, 0.01547, 0.01574", \
-            "0.01388, 0.01404, 0.01463, 0.0152, 0.01547", \
-            "0.01379, 0.0139, 0.0144, 0.01496, 0.01531", \
-            "0.01486, 0.01456, 0.01461, 0.01499, 0.01542", \
-            "0.01714, 0.0163, 0.01589, 0.016, 0.01633" \
+            "0.01609, 0.01654, 0.01722, 0.01787, 0.01829", \
+            "0.01628, 0.01637, 0.01702, 0.01765, 0.01801", \
+            "0.01619, 0.01623, 0.01672, 0.01736, 0.01781", \
+            "0.01757, 0.01705, 0.01698, 0.01735, 0.01783", \
+            "0.02042, 0.01911, 0.01841, 0.0184, 0.01874" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02319, 0.02772, 0.02812, 0.02834, 0.02885", \
-            "0.02718, 0.02733, 0.02787, 0.02832, 0.02862", \
-            "0.02733, 0.02729, 0.02774, 0.02833, 0.02859", \
-            "0.02866, 0.02806, 0.02796, 0.02837, 0.02878", \
-            "0.03107, 0.02989, 0.02922, 0.02931, 0.02967" \
+            "0.02326, 0.02765, 0.02807, 0.02892, 0.02938", \
+            "0.02739, 0.02729, 0.02785, 0.0285, 0.02871", \
+            "0.02749, 0.02722, 0.02759, 0.02828, 0.02867", \
+            "0.02914, 0.02821, 0.02788, 0.02826, 0.02876", \
+            "0.0321, 0.03042, 0.02931, 0.02925, 0.02963" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01331, 0.0138, 0.01466, 0.01525, 0.01541", \
-            "0.01256, 0.01284, 0.01351, 0.01404, 0.0142", \
-            "0.01196, 0.01212, 0.0127, 0.01329, 0.01361", \
-            "0.01389, 0.01338, 0.01342, 0.01382, 0.01423", \
-            "0.01787, 0.01657, 0.01604, 0.01618, 0.01653" \
+            "0.01557, 0.01595, 0.01681, 0.01748, 0.01779", \
+            "0.01503, 0.01518, 0.01593, 0.01651, 0.01678", \
+            "0.01459, 0.01464, 0.01519, 0.01587, 0.0163", \
+            "0.01719, 0.01631, 0.01611, 0.01648, 0.01694", \
+            "0.02195, 0.02001, 0.01897, 0.01893, 0.01926" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02787, 0.03074, 0.03109, 0.03176, 0.03158", \
-            "0.02918, 0.02942, 0.03003, 0.03074, 0.03066", \
-            "0.02891, 0.02893, 0.02954, 0.03006, 0.03031", \
-            "0.03139, 0.0305, 0.03032, 0.0307, 0.03108", \
-            "0.03561, 0.03391, 0.03294, 0.033, 0.03332" \
+            "0.02777, 0.03099, 0.03134, 0.03169, 0.03153", \
+            "0.02993, 0.02989, 0.0305, 0.03098, 0.03151", \
+            "0.02977, 0.02953, 0.02998, 0.03068, 0.03106", \
+            "0.03282, 0.03155, 0.03101, 0.03134, 0.03181", \
+            "0.03785, 0.03556, 0.03392, 0.03374, 0.03405" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02885, 0.03384, 0.0341, 0.03508, 0.0345", \
-            "0.03286, 0.03318, 0.03351, 0.03414, 0.03439", \
-            "0.03351, 0.03368, 0.03416, 0.03458, 0.03496", \
-            "0.03533, 0.03536, 0.03574, 0.03621, 0.03656", \
-            "0.03779, 0.03772, 0.03801, 0.03846, 0.03863" \
+            "0.0285, 0.03201, 0.03271, 0.03317, 0.03404", \
+            "0.03176, 0.03193, 0.03242, 0.03298, 0.03327", \
+            "0.0323, 0.0324, 0.03291, 0.03343, 0.03387", \
+            "0.03416, 0.03411, 0.03451, 0.03505, 0.03547", \
+            "0.03669, 0.03654, 0.03684, 0.03736, 0.03778" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0181, 0.02301, 0.02338, 0.0241, 0.02444", \
-            "0.02261, 0.02274, 0.02313, 0.02368, 0.02402", \
-            "0.02309, 0.02307, 0.02352, 0.02405, 0.02438", \
-            "0.02486, 0.02469, 0.02504, 0.02556, 0.02592", \
-            "0.02745, 0.02719, 0.02745, 0.02794, 0.02832" \
+            "0.01755, 0.02151, 0.02189, 0.02256, 0.0231", \
+            "0.0213, 0.02118, 0.02162, 0.02216, 0.02259", \
+            "0.02179, 0.02153, 0.02196, 0.02258, 0.023", \
+            "0.02366, 0.02327, 0.02356, 0.02416, 0.02462", \
+            "0.02632, 0.02585, 0.02605, 0.02662, 0.02708" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02108, 0.02382, 0.02438, 0.02517, 0.02496", \
-            "0.02271, 0.02301, 0.02351, 0.02409, 0.0243", \
-            "0.02274, 0.0229, 0.02343, 0.02394, 0.02428", \
-            "0.02461, 0.02437, 0.02458, 0.02502, 0.0254", \
-            "0.02783, 0.02715, 0.02703, 0.02732, 0.02758" \
+            "0.02203, 0.02398, 0.02476, 0.02533, 0.02592", \
+            "0.02339, 0.02356, 0.02418, 0.02474, 0.02502", \
+            "0.02345, 0.02352, 0.02405, 0.02465, 0.02508", \
+            "0.02568, 0.02521, 0.02531, 0.02576, 0.02621", \
+            "0.02932, 0.02828, 0.0279, 0.02815, 0.02852" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02299, 0.02687, 0.02724, 0.02793, 0.02801", \
-            "0.02589, 0.02608, 0.02658, 0.02721, 0.02734", \
-            "0.026, 0.026, 0.02653, 0.02706, 0.02735", \
-            "0.02812, 0.0276, 0.02768, 0.02813, 0.0285", \
-            "0.03153, 0.03055, 0.0302, 0.03047, 0.03082" \
+            "0.02266, 0.02625, 0.02662, 0.02712, 0.02731", \
+            "0.02562, 0.02554, 0.02606, 0.02657, 0.02705", \
+            "0.02578, 0.02553, 0.02597, 0.02663, 0.02703", \
+            "0.02824, 0.02741, 0.02729, 0.02775, 0.02822", \
+            "0.03208, 0.0307, 0.02998, 0.03018, 0.03057" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005033;
-      rise_capacitance : 0.005033;
-      rise_capacitance_range (0.005032, 0.005033);
-      fall_capacitance : 0.005033;
-      fall_capacitance_range (0.005032, 0.005033);
+      capacitance : 0.005069;
+      rise_capacitance : 0.005069;
+      rise_capacitance_range (0.005069, 0.005069);
+      fall_capacitance : 0.005069;
+      fall_capacitance_range (0.005068, 0.005069);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001063");
+          values ("-0.001022");
         }
         fall_power (scalar) {
-          values ("0.006145");
+          values ("0.006193");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005054;
-      rise_capacitance : 0.005054;
-      rise_capacitance_range (0.004971, 0.005054);
-      fall_capacitance : 0.005053;
-      fall_capacitance_range (0.004972, 0.005053);
+      capacitance : 0.005147;
+      rise_capacitance : 0.005147;
+      rise_capacitance_range (0.005084, 0.00521);
+      fall_capacitance : 0.005146;
+      fall_capacitance_range (0.005084, 0.005209);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003266");
+          values ("-0.0003511");
         }
         fall_power (scalar) {
-          values ("0.005386");
+          values ("0.005496");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01462;
-      rise_capacitance : 0.01462;
-      rise_capacitance_range (0.009573, 0.01462);
-      fall_capacitance : 0.01462;
-      fall_capacitance_range (0.009574, 0.01462);
+      capacitance : 0.01121;
+      rise_capacitance : 0.01121;
+      rise_capacitance_range (0.009517, 0.01291);
+      fall_capacitance : 0.01121;
+      fall_capacitance_range (0.009518, 0.0129);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001108");
+          values ("-0.001509");
         }
         fall_power (scalar) {
-          values ("0.0128");
+          values ("0.01151");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 34.4736;
-    cell_leakage_power : 361.8;
+    area : 30.8448;
+    cell_leakage_power : 403.6;
     leakage_power () {
-      value : 382.6;
+      value : 434.9;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 395.2;
+      value : 447.5;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 456.1;
+      value : 508.4;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 318;
+      value : 349.4;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 326.4;
+      value : 357.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 467.8;
+      value : 520.1;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 278.7;
+      value : 310.1;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 269.4;
+      value : 300.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1654, 0.1936, 0.261, 0.4034, 0.7124", \
-            "0.1981, 0.2266, 0.2944, 0.4372, 0.7456", \
-            "0.2875, 0.3162, 0.3841, 0.5272, 0.8358", \
-            "0.5105, 0.5473, 0.6276, 0.7762, 1.085", \
-            "0.6874, 0.7315, 0.828, 0.9868, 1.296" \
+            "0.1606, 0.1849, 0.2427, 0.3601, 0.6092", \
+            "0.1935, 0.2179, 0.2758, 0.3935, 0.6429", \
+            "0.2839, 0.3085, 0.3663, 0.4845, 0.7342", \
+            "0.5078, 0.5391, 0.6094, 0.7338, 0.9837", \
+            "0.6858, 0.7225, 0.8076, 0.9438, 1.195" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04831, 0.0686, 0.1354, 0.3234, 0.7646", \
-            "0.04843, 0.06893, 0.1364, 0.3237, 0.7646", \
-            "0.05005, 0.06973, 0.1369, 0.3236, 0.7644", \
-            "0.07787, 0.09885, 0.1601, 0.3343, 0.7668", \
-            "0.1097, 0.1327, 0.1939, 0.3531, 0.7734" \
+            "0.04808, 0.06466, 0.1187, 0.269, 0.6241", \
+            "0.04817, 0.0648, 0.119, 0.2694, 0.6242", \
+            "0.05015, 0.06613, 0.1198, 0.2695, 0.6241", \
+            "0.08103, 0.09748, 0.1464, 0.2831, 0.6278", \
+            "0.1162, 0.1335, 0.1834, 0.3072, 0.6371" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1959, 0.2296, 0.2978, 0.4207, 0.6596", \
-            "0.2316, 0.2623, 0.3304, 0.4542, 0.6924", \
-            "0.322, 0.3526, 0.4211, 0.5455, 0.7843", \
-            "0.5433, 0.5799, 0.6593, 0.7921, 1.034", \
-            "0.7118, 0.7542, 0.847, 0.9919, 1.239" \
+            "0.1985, 0.2287, 0.2902, 0.3994, 0.6054", \
+            "0.2342, 0.2611, 0.3226, 0.432, 0.6383", \
+            "0.3243, 0.3512, 0.4127, 0.5228, 0.7298", \
+            "0.5478, 0.5793, 0.6507, 0.7691, 0.9796", \
+            "0.7194, 0.7551, 0.8382, 0.9685, 1.185" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06065, 0.0793, 0.1319, 0.2612, 0.5616", \
-            "0.06076, 0.07931, 0.1327, 0.2617, 0.5613", \
-            "0.0614, 0.08022, 0.1335, 0.2614, 0.5616", \
-            "0.0891, 0.1075, 0.158, 0.2786, 0.5684", \
-            "0.121, 0.1403, 0.1909, 0.3037, 0.5828" \
+            "0.06349, 0.07928, 0.1248, 0.2352, 0.4903", \
+            "0.06353, 0.07932, 0.125, 0.2356, 0.4904", \
+            "0.06406, 0.07985, 0.1255, 0.2358, 0.4906", \
+            "0.09386, 0.1088, 0.1517, 0.2543, 0.4992", \
+            "0.1286, 0.1434, 0.1866, 0.2822, 0.5161" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1582, 0.1859, 0.2526, 0.3954, 0.7036", \
-            "0.1916, 0.2195, 0.2864, 0.4289, 0.7375", \
-            "0.284, 0.3121, 0.3794, 0.5222, 0.8308", \
-            "0.5089, 0.5456, 0.6257, 0.7741, 1.082", \
-            "0.6858, 0.7299, 0.8265, 0.9851, 1.294" \
+            "0.1562, 0.1803, 0.2377, 0.3549, 0.604", \
+            "0.1895, 0.2137, 0.2711, 0.3886, 0.638", \
+            "0.2819, 0.3062, 0.3636, 0.4816, 0.7313", \
+            "0.5069, 0.5381, 0.6082, 0.7326, 0.9825", \
+            "0.6848, 0.7215, 0.8066, 0.9427, 1.194" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04671, 0.06693, 0.1341, 0.3228, 0.7644", \
-            "0.04713, 0.0671, 0.1346, 0.3231, 0.7645", \
-            "0.04916, 0.0685, 0.136, 0.3231, 0.7645", \
-            "0.07788, 0.0987, 0.1595, 0.3341, 0.7669", \
-            "0.1099, 0.1329, 0.1937, 0.3529, 0.7733" \
+            "0.04725, 0.06373, 0.118, 0.2687, 0.6241", \
+            "0.04739, 0.06388, 0.1182, 0.2689, 0.6241", \
+            "0.04959, 0.06547, 0.1191, 0.2693, 0.6241", \
+            "0.08109, 0.09737, 0.1462, 0.2829, 0.6279", \
+            "0.1164, 0.1336, 0.1835, 0.3071, 0.6371" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2031, 0.2362, 0.3046, 0.4275, 0.6664", \
-            "0.2376, 0.2684, 0.3367, 0.4606, 0.6989", \
-            "0.3258, 0.3566, 0.4253, 0.5497, 0.7885", \
-            "0.5447, 0.5814, 0.661, 0.7938, 1.036", \
-            "0.7126, 0.7549, 0.8478, 0.9927, 1.24" \
+            "0.2037, 0.2335, 0.2951, 0.4044, 0.6104", \
+            "0.2384, 0.2655, 0.3271, 0.4366, 0.6429", \
+            "0.3272, 0.3541, 0.4158, 0.526, 0.733", \
+            "0.5489, 0.5805, 0.6519, 0.7704, 0.9811", \
+            "0.72, 0.7557, 0.8388, 0.9691, 1.186" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06082, 0.07962, 0.1321, 0.2612, 0.5615", \
-            "0.06091, 0.07974, 0.1326, 0.2614, 0.5614", \
-            "0.0615, 0.08023, 0.1337, 0.2617, 0.5614", \
-            "0.08879, 0.1074, 0.158, 0.2786, 0.5685", \
-            "0.1205, 0.14, 0.1908, 0.3037, 0.5828" \
+            "0.0636, 0.07946, 0.125, 0.2353, 0.4904", \
+            "0.06367, 0.07952, 0.1252, 0.2357, 0.4903", \
+            "0.06415, 0.08, 0.1257, 0.236, 0.4906", \
+            "0.0937, 0.1087, 0.1518, 0.2544, 0.4993", \
+            "0.1283, 0.1432, 0.1865, 0.2822, 0.5162" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1379, 0.1658, 0.2329, 0.3757, 0.6841", \
-            "0.1672, 0.1953, 0.2625, 0.4053, 0.7137", \
-            "0.254, 0.2836, 0.3515, 0.4945, 0.803", \
-            "0.4361, 0.4786, 0.5675, 0.7176, 1.026", \
-            "0.572, 0.6219, 0.7323, 0.8973, 1.205" \
+            "0.139, 0.1631, 0.2207, 0.3382, 0.5876", \
+            "0.1694, 0.1936, 0.2512, 0.3689, 0.6184", \
+            "0.2586, 0.2837, 0.3415, 0.4595, 0.7091", \
+            "0.454, 0.4893, 0.5667, 0.692, 0.9409", \
+            "0.6013, 0.6428, 0.739, 0.881, 1.13" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04636, 0.0666, 0.134, 0.3228, 0.7645", \
-            "0.04666, 0.06676, 0.1343, 0.3232, 0.7646", \
-            "0.05452, 0.07281, 0.1369, 0.3231, 0.7644", \
-            "0.09867, 0.1212, 0.1766, 0.3407, 0.7698", \
-            "0.1356, 0.1622, 0.2249, 0.3679, 0.7782" \
+            "0.04715, 0.06361, 0.1179, 0.2687, 0.624", \
+            "0.04722, 0.06368, 0.1182, 0.269, 0.624", \
+            "0.05416, 0.06866, 0.1202, 0.2696, 0.6241", \
+            "0.1025, 0.1192, 0.1629, 0.2893, 0.6302", \
+            "0.1441, 0.1636, 0.2132, 0.322, 0.6411" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1846, 0.2177, 0.2861, 0.4093, 0.6488", \
-            "0.2118, 0.2426, 0.311, 0.4351, 0.6733", \
-            "0.297, 0.3274, 0.3959, 0.5202, 0.7589", \
-            "0.4907, 0.5319, 0.6187, 0.7544, 0.9981", \
-            "0.6339, 0.6819, 0.7871, 0.9391, 1.186" \
+            "0.1914, 0.221, 0.2828, 0.3922, 0.5986", \
+            "0.2208, 0.2478, 0.3095, 0.4192, 0.6257", \
+            "0.3069, 0.3336, 0.3951, 0.5052, 0.7122", \
+            "0.5166, 0.5512, 0.628, 0.7476, 0.9581", \
+            "0.6718, 0.712, 0.8051, 0.9407, 1.155" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06003, 0.07879, 0.1315, 0.261, 0.5613", \
-            "0.06005, 0.07864, 0.1319, 0.2612, 0.5615", \
-            "0.06302, 0.08058, 0.1332, 0.2618, 0.5615", \
-            "0.1124, 0.1309, 0.1764, 0.2887, 0.5751", \
-            "0.1527, 0.1742, 0.2242, 0.3237, 0.5916" \
+            "0.06333, 0.07909, 0.1246, 0.2351, 0.4903", \
+            "0.06338, 0.07913, 0.1248, 0.2355, 0.4905", \
+            "0.06472, 0.08009, 0.1256, 0.2361, 0.4905", \
+            "0.1168, 0.1309, 0.1684, 0.2623, 0.5037", \
+            "0.161, 0.177, 0.2181, 0.3006, 0.5227" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1864, 0.224, 0.2913, 0.4337, 0.7433", \
-            "0.2284, 0.257, 0.3245, 0.4675, 0.7757", \
-            "0.32, 0.3487, 0.4169, 0.5602, 0.8688", \
-            "0.498, 0.5274, 0.596, 0.7387, 1.045", \
-            "0.623, 0.6541, 0.7247, 0.8685, 1.176" \
+            "0.1692, 0.2016, 0.2593, 0.3766, 0.626", \
+            "0.2107, 0.2351, 0.2928, 0.4105, 0.6599", \
+            "0.2976, 0.3221, 0.3801, 0.4983, 0.7483", \
+            "0.4532, 0.478, 0.5363, 0.6541, 0.9028", \
+            "0.5621, 0.5879, 0.6474, 0.766, 1.015" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04867, 0.06887, 0.1355, 0.3234, 0.7646", \
-            "0.04866, 0.0688, 0.1364, 0.3238, 0.7645", \
-            "0.04919, 0.0693, 0.1364, 0.3234, 0.7645", \
-            "0.0524, 0.07208, 0.1376, 0.3223, 0.762", \
-            "0.05838, 0.07774, 0.1417, 0.3247, 0.7625" \
+            "0.04832, 0.06484, 0.1189, 0.2691, 0.6241", \
+            "0.04836, 0.06496, 0.1191, 0.2695, 0.6243", \
+            "0.04853, 0.06523, 0.1193, 0.2695, 0.6241", \
+            "0.05101, 0.06714, 0.1201, 0.2688, 0.6222", \
+            "0.05595, 0.07169, 0.1231, 0.2704, 0.6233" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2155, 0.246, 0.3143, 0.4384, 0.6769", \
-            "0.2496, 0.2803, 0.3482, 0.4717, 0.7104", \
-            "0.3406, 0.3715, 0.4405, 0.5648, 0.8034", \
-            "0.527, 0.5577, 0.6261, 0.7492, 0.9849", \
-            "0.6634, 0.6946, 0.7642, 0.8886, 1.126" \
+            "0.204, 0.231, 0.2925, 0.4018, 0.6079", \
+            "0.2387, 0.2657, 0.3273, 0.4363, 0.6433", \
+            "0.3262, 0.3532, 0.415, 0.5252, 0.7323", \
+            "0.4903, 0.5172, 0.5786, 0.6881, 0.8935", \
+            "0.6103, 0.6374, 0.6994, 0.8097, 1.016" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06081, 0.07967, 0.1323, 0.261, 0.5613", \
-            "0.061, 0.07983, 0.1333, 0.2614, 0.5613", \
-            "0.06102, 0.07982, 0.1327, 0.2611, 0.5615", \
-            "0.06148, 0.08015, 0.132, 0.2586, 0.5561", \
-            "0.06488, 0.08339, 0.1355, 0.2618, 0.5584" \
+            "0.0636, 0.07947, 0.1251, 0.2353, 0.4903", \
+            "0.06368, 0.07952, 0.1253, 0.2358, 0.4905", \
+            "0.06355, 0.07937, 0.1252, 0.2358, 0.4904", \
+            "0.06394, 0.0796, 0.125, 0.2339, 0.4866", \
+            "0.06627, 0.08176, 0.1268, 0.2361, 0.4889" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1864, 0.224, 0.2913, 0.4337, 0.7433", \
-            "0.2284, 0.257, 0.3245, 0.4675, 0.7757", \
-            "0.32, 0.3487, 0.4169, 0.5602, 0.8688", \
-            "0.498, 0.5274, 0.596, 0.7387, 1.045", \
-            "0.623, 0.6541, 0.7323, 0.8973, 1.205" \
+            "0.1692, 0.2016, 0.2593, 0.3766, 0.626", \
+            "0.2107, 0.2351, 0.2928, 0.4105, 0.6599", \
+            "0.2976, 0.3221, 0.3801, 0.4983, 0.7483", \
+            "0.454, 0.4893, 0.5667, 0.692, 0.9409", \
+            "0.6013, 0.6428, 0.739, 0.881, 1.13" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04867, 0.06887, 0.1355, 0.3234, 0.7646", \
-            "0.04866, 0.0688, 0.1364, 0.3238, 0.7646", \
-            "0.05452, 0.07281, 0.1369, 0.3234, 0.7645", \
-            "0.09867, 0.1212, 0.1766, 0.3407, 0.7698", \
-            "0.1356, 0.1622, 0.2249, 0.3679, 0.7782" \
+            "0.04832, 0.06484, 0.1189, 0.2691, 0.6241", \
+            "0.04836, 0.06496, 0.1191, 0.2695, 0.6243", \
+            "0.05416, 0.06866, 0.1202, 0.2696, 0.6241", \
+            "0.1025, 0.1192, 0.1629, 0.2893, 0.6302", \
+            "0.1441, 0.1636, 0.2132, 0.322, 0.6411" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2155, 0.246, 0.3143, 0.4384, 0.6769", \
-            "0.2496, 0.2803, 0.3482, 0.4717, 0.7104", \
-            "0.3406, 0.3715, 0.4405, 0.5648, 0.8034", \
-            "0.527, 0.5577, 0.6261, 0.7544, 0.9981", \
-            "0.6634, 0.6946, 0.7871, 0.9391, 1.186" \
+            "0.204, 0.231, 0.2925, 0.4018, 0.6079", \
+            "0.2387, 0.2657, 0.3273, 0.4363, 0.6433", \
+            "0.3262, 0.3532, 0.415, 0.5252, 0.7323", \
+            "0.5166, 0.5512, 0.628, 0.7476, 0.9581", \
+            "0.6718, 0.712, 0.8051, 0.9407, 1.155" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06081, 0.07967, 0.1323, 0.261, 0.5613", \
-            "0.061, 0.07983, 0.1333, 0.2614, 0.5615", \
-            "0.06302, 0.08058, 0.1332, 0.2618, 0.5615", \
-            "0.1124, 0.1309, 0.1764, 0.2887, 0.5751", \
-            "0.1527, 0.1742, 0.2242, 0.3237, 0.5916" \
+            "0.0636, 0.07947, 0.1251, 0.2353, 0.4903", \
+            "0.06368, 0.07952, 0.1253, 0.2358, 0.4905", \
+            "0.06472, 0.08009, 0.1256, 0.2361, 0.4905", \
+            "0.1168, 0.1309, 0.1684, 0.2623, 0.5037", \
+            "0.161, 0.177, 0.2181, 0.3006, 0.5227" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01968, 0.02279, 0.02354, 0.02417, 0.02471", \
-            "0.0226, 0.02261, 0.02326, 0.02391, 0.0243", \
-            "0.02284, 0.0227, 0.02309, 0.02367, 0.0242", \
-            "0.02661, 0.02543, 0.02489, 0.02506, 0.0255", \
-            "0.03286, 0.03045, 0.02888, 0.0284, 0.02855" \
+            "0.02118, 0.0242, 0.0249, 0.02582, 0.0263", \
+            "0.02415, 0.024, 0.02466, 0.02552, 0.02591", \
+            "0.02446, 0.02412, 0.02442, 0.02513, 0.02572", \
+            "0.02925, 0.02744, 0.02649, 0.02651, 0.02698", \
+            "0.03682, 0.0334, 0.0309, 0.03007, 0.03009" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01933, 0.02978, 0.03024, 0.03084, 0.03155", \
-            "0.02958, 0.02932, 0.02989, 0.03071, 0.03081", \
-            "0.03011, 0.0295, 0.02976, 0.03051, 0.03088", \
-            "0.03455, 0.03268, 0.03174, 0.0319, 0.03234", \
-            "0.04115, 0.03812, 0.03585, 0.03529, 0.03548" \
+            "0.02008, 0.03125, 0.03169, 0.03253, 0.03304", \
+            "0.03176, 0.031, 0.03144, 0.03227, 0.0325", \
+            "0.03228, 0.0312, 0.03124, 0.03201, 0.03257", \
+            "0.03772, 0.03511, 0.03349, 0.03347, 0.03397", \
+            "0.04555, 0.04158, 0.03807, 0.03706, 0.03714" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01595, 0.01764, 0.01844, 0.01915, 0.0196", \
-            "0.0174, 0.01739, 0.01819, 0.01885, 0.01923", \
-            "0.01762, 0.0175, 0.01792, 0.01851, 0.01904", \
-            "0.02141, 0.02023, 0.0197, 0.01987, 0.02032", \
-            "0.02767, 0.02525, 0.02368, 0.0232, 0.02336" \
+            "0.01858, 0.02069, 0.02143, 0.02235, 0.02283", \
+            "0.02056, 0.02048, 0.02118, 0.02206, 0.02245", \
+            "0.02087, 0.02055, 0.02087, 0.0216, 0.02217", \
+            "0.02567, 0.02386, 0.02291, 0.02294, 0.0234", \
+            "0.03325, 0.02982, 0.02731, 0.02648, 0.02651" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02236, 0.03483, 0.03539, 0.036, 0.03592", \
-            "0.0347, 0.03442, 0.03503, 0.03571, 0.03606", \
-            "0.03524, 0.03464, 0.03488, 0.03566, 0.03604", \
-            "0.03964, 0.03778, 0.03686, 0.03702, 0.03746", \
-            "0.04623, 0.04321, 0.04095, 0.04041, 0.0406" \
+            "0.02228, 0.03493, 0.03524, 0.03611, 0.03644", \
+            "0.0353, 0.03455, 0.03496, 0.03579, 0.03623", \
+            "0.03583, 0.03474, 0.03476, 0.03553, 0.03611", \
+            "0.04121, 0.03861, 0.037, 0.03699, 0.03749", \
+            "0.04903, 0.04508, 0.04157, 0.04058, 0.04066" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0156, 0.01686, 0.01796, 0.01845, 0.01867", \
-            "0.01541, 0.01539, 0.01642, 0.01711, 0.0174", \
-            "0.01553, 0.01533, 0.01576, 0.01654, 0.01704", \
-            "0.02226, 0.02039, 0.01964, 0.01982, 0.02026", \
-            "0.03268, 0.02936, 0.02724, 0.02678, 0.02696" \
+            "0.01825, 0.01976, 0.02069, 0.02164, 0.02182", \
+            "0.01873, 0.01869, 0.01952, 0.02042, 0.02075", \
+            "0.01924, 0.01876, 0.01904, 0.01984, 0.02044", \
+            "0.02754, 0.02484, 0.02338, 0.02332, 0.02374", \
+            "0.03943, 0.03511, 0.03151, 0.03055, 0.03054" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03017, 0.03806, 0.03884, 0.039, 0.03901", \
-            "0.03682, 0.0368, 0.03728, 0.03834, 0.03775", \
-            "0.03734, 0.03676, 0.03707, 0.03787, 0.03821", \
-            "0.04536, 0.04277, 0.04137, 0.04146, 0.04185", \
-            "0.05625, 0.0524, 0.04918, 0.04852, 0.04866" \
+            "0.0293, 0.03856, 0.03906, 0.03988, 0.03978", \
+            "0.03819, 0.03747, 0.03804, 0.03889, 0.03873", \
+            "0.03888, 0.03777, 0.03779, 0.03859, 0.03918", \
+            "0.0484, 0.04499, 0.04259, 0.04242, 0.04283", \
+            "0.06067, 0.05593, 0.05098, 0.0497, 0.04968" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02925, 0.042, 0.04216, 0.04252, 0.04173", \
-            "0.04147, 0.04157, 0.04205, 0.04215, 0.04383", \
-            "0.04273, 0.04274, 0.04328, 0.04384, 0.04415", \
-            "0.04723, 0.04702, 0.04731, 0.04789, 0.04836", \
-            "0.0537, 0.05325, 0.05335, 0.05386, 0.05433" \
+            "0.02977, 0.0405, 0.04095, 0.04177, 0.04292", \
+            "0.04027, 0.04027, 0.04079, 0.04145, 0.04165", \
+            "0.04144, 0.0413, 0.04182, 0.04251, 0.04314", \
+            "0.04609, 0.04572, 0.046, 0.04666, 0.04722", \
+            "0.05272, 0.05211, 0.05215, 0.05271, 0.05328" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01647, 0.02876, 0.02917, 0.02976, 0.03036", \
-            "0.02883, 0.02856, 0.02896, 0.02949, 0.0299", \
-            "0.02986, 0.0294, 0.02987, 0.03054, 0.03096", \
-            "0.03419, 0.03355, 0.03381, 0.03444, 0.0349", \
-            "0.04066, 0.03984, 0.03989, 0.04046, 0.04094" \
+            "0.0162, 0.02708, 0.02729, 0.02818, 0.02863", \
+            "0.0276, 0.02683, 0.02722, 0.02792, 0.02838", \
+            "0.02865, 0.02772, 0.02799, 0.02876, 0.02937", \
+            "0.03315, 0.03207, 0.03215, 0.03288, 0.03346", \
+            "0.03973, 0.03849, 0.03835, 0.039, 0.0396" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02243, 0.02943, 0.03006, 0.03049, 0.0302", \
-            "0.02844, 0.02848, 0.02924, 0.02963, 0.03062", \
-            "0.02913, 0.02903, 0.02952, 0.03019, 0.0306", \
-            "0.03475, 0.0337, 0.03348, 0.03386, 0.03431", \
-            "0.04319, 0.0413, 0.04029, 0.04032, 0.04065" \
+            "0.02401, 0.03013, 0.03082, 0.0317, 0.03237", \
+            "0.0295, 0.02948, 0.03016, 0.03093, 0.0312", \
+            "0.03034, 0.03003, 0.03043, 0.03117, 0.03179", \
+            "0.03682, 0.03528, 0.03469, 0.03499, 0.03548", \
+            "0.04607, 0.04361, 0.04183, 0.04163, 0.04191" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02332, 0.03341, 0.03401, 0.03438, 0.03468", \
-            "0.03282, 0.03268, 0.03312, 0.03391, 0.03383", \
-            "0.0336, 0.03308, 0.03347, 0.03421, 0.03458", \
-            "0.03978, 0.03816, 0.03759, 0.03795, 0.03838", \
-            "0.04846, 0.04612, 0.04454, 0.04449, 0.0448" \
+            "0.02275, 0.03282, 0.03318, 0.03403, 0.0342", \
+            "0.03289, 0.03215, 0.03263, 0.03341, 0.03355", \
+            "0.03377, 0.03274, 0.03289, 0.03367, 0.03428", \
+            "0.04077, 0.03853, 0.03737, 0.03765, 0.03815", \
+            "0.0502, 0.04721, 0.04466, 0.04435, 0.04464" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005195;
-      rise_capacitance : 0.005195;
-      rise_capacitance_range (0.005192, 0.005195);
-      fall_capacitance : 0.005194;
-      fall_capacitance_range (0.005193, 0.005194);
+      capacitance : 0.005229;
+      rise_capacitance : 0.005229;
+      rise_capacitance_range (0.005229, 0.005229);
+      fall_capacitance : 0.005229;
+      fall_capacitance_range (0.005229, 0.00523);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001553");
+          values ("-0.001507");
         }
         fall_power (scalar) {
-          values ("0.007652");
+          values ("0.007704");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005214;
-      rise_capacitance : 0.005213;
-      rise_capacitance_range (0.005133, 0.005213);
-      fall_capacitance : 0.005214;
-      fall_capacitance_range (0.005133, 0.005214);
+      capacitance : 0.005307;
+      rise_capacitance : 0.005307;
+      rise_capacitance_range (0.005244, 0.005369);
+      fall_capacitance : 0.005307;
+      fall_capacitance_range (0.005245, 0.00537);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006323");
+          values ("-0.0006672");
         }
         fall_power (scalar) {
-          values ("0.006705");
+          values ("0.006834");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01494;
-      rise_capacitance : 0.01494;
-      rise_capacitance_range (0.009741, 0.01494);
-      fall_capacitance : 0.01494;
-      fall_capacitance_range (0.009742, 0.01494);
+      capacitance : 0.01146;
+      rise_capacitance : 0.01146;
+      rise_capacitance_range (0.009687, 0.01322);
+      fall_capacitance : 0.01146;
+      fall_capacitance_range (0.009688, 0.01323);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001741");
+          values ("-0.002216");
         }
         fall_power (scalar) {
-          values ("0.01581");
+          values ("0.01423");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 29.0304;
-    cell_leakage_power : 493.4;
+    area : 18.144;
+    cell_leakage_power : 326.9;
     leakage_power () {
-      value : 646.8;
+      value : 484;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 509.9;
+      value : 349.6;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 595.4;
+      value : 432.6;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 372.7;
+      value : 202.5;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 511.5;
+      value : 338.7;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 458.5;
+      value : 298.1;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 494.8;
+      value : 322.1;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 357.8;
+      value : 187.6;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08021, 0.09379, 0.1314, 0.2195, 0.4151", \
-            "0.108, 0.1215, 0.1591, 0.2474, 0.4424", \
-            "0.1686, 0.1844, 0.224, 0.3135, 0.509", \
-            "0.2789, 0.3014, 0.3521, 0.4444, 0.64", \
-            "0.3582, 0.3855, 0.4485, 0.5506, 0.7493" \
+            "0.07533, 0.08673, 0.118, 0.1898, 0.3474", \
+            "0.103, 0.1143, 0.1454, 0.2173, 0.3747", \
+            "0.1615, 0.1749, 0.2081, 0.2809, 0.4391", \
+            "0.2678, 0.287, 0.331, 0.4075, 0.5658", \
+            "0.3445, 0.3674, 0.4224, 0.5094, 0.6709" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02387, 0.03536, 0.07886, 0.2022, 0.4869", \
-            "0.02409, 0.03588, 0.07927, 0.2026, 0.4869", \
-            "0.03438, 0.04492, 0.0845, 0.2047, 0.4869", \
-            "0.05832, 0.0715, 0.108, 0.2148, 0.4904", \
-            "0.07848, 0.09456, 0.1364, 0.2346, 0.4993" \
+            "0.02245, 0.03177, 0.06664, 0.1658, 0.3956", \
+            "0.02292, 0.03228, 0.06689, 0.1659, 0.3957", \
+            "0.03403, 0.04245, 0.07313, 0.1683, 0.3961", \
+            "0.05947, 0.06973, 0.09902, 0.1805, 0.4001", \
+            "0.08107, 0.0933, 0.1281, 0.2032, 0.4119" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09729, 0.1111, 0.1461, 0.2194, 0.3746", \
-            "0.1222, 0.136, 0.171, 0.245, 0.3997", \
-            "0.1837, 0.1993, 0.2367, 0.3122, 0.4674", \
-            "0.2962, 0.3174, 0.3648, 0.4469, 0.6045", \
-            "0.3799, 0.4053, 0.4633, 0.5574, 0.7209" \
+            "0.09266, 0.1047, 0.1353, 0.1992, 0.3324", \
+            "0.1177, 0.1296, 0.1601, 0.2243, 0.3575", \
+            "0.1777, 0.1912, 0.224, 0.2894, 0.4236", \
+            "0.2877, 0.3058, 0.3478, 0.4199, 0.5562", \
+            "0.3701, 0.3917, 0.4429, 0.5268, 0.6694" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02562, 0.03612, 0.06965, 0.1591, 0.3691", \
-            "0.02577, 0.03639, 0.07038, 0.1592, 0.3691", \
-            "0.03487, 0.04474, 0.07652, 0.1629, 0.3699", \
-            "0.0582, 0.06982, 0.1003, 0.1776, 0.3766", \
-            "0.07877, 0.09283, 0.1276, 0.2006, 0.3887" \
+            "0.02478, 0.03385, 0.06266, 0.139, 0.3183", \
+            "0.02497, 0.03402, 0.06295, 0.1393, 0.3186", \
+            "0.03474, 0.04311, 0.06986, 0.1431, 0.3197", \
+            "0.05905, 0.0687, 0.09481, 0.1585, 0.3269", \
+            "0.08065, 0.09187, 0.1219, 0.1827, 0.3414" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08075, 0.09434, 0.132, 0.2201, 0.4158", \
-            "0.1084, 0.1219, 0.1595, 0.2478, 0.4429", \
-            "0.1689, 0.1846, 0.2243, 0.3138, 0.5093", \
-            "0.2791, 0.3016, 0.3523, 0.4447, 0.6403", \
-            "0.3584, 0.3858, 0.4488, 0.5509, 0.7496" \
+            "0.07523, 0.08659, 0.1178, 0.1896, 0.3472", \
+            "0.1029, 0.1142, 0.1453, 0.2172, 0.3745", \
+            "0.1614, 0.1748, 0.208, 0.2808, 0.4391", \
+            "0.2678, 0.2869, 0.331, 0.4074, 0.5657", \
+            "0.3444, 0.3673, 0.4223, 0.5093, 0.6708" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02393, 0.03544, 0.07889, 0.2022, 0.487", \
-            "0.02429, 0.03594, 0.07934, 0.2027, 0.4869", \
-            "0.03446, 0.04493, 0.08455, 0.2047, 0.4869", \
-            "0.0583, 0.0715, 0.108, 0.2148, 0.4905", \
-            "0.07845, 0.09456, 0.1365, 0.2346, 0.4993" \
+            "0.02241, 0.03174, 0.06662, 0.1658, 0.3956", \
+            "0.0229, 0.03226, 0.06687, 0.1659, 0.3957", \
+            "0.03404, 0.04248, 0.07311, 0.1683, 0.3961", \
+            "0.05949, 0.06975, 0.09903, 0.1805, 0.4001", \
+            "0.0811, 0.09333, 0.1281, 0.2034, 0.4119" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0976, 0.1115, 0.1465, 0.2198, 0.3749", \
-            "0.1225, 0.1363, 0.1713, 0.2453, 0.4", \
-            "0.184, 0.1995, 0.237, 0.3125, 0.4677", \
-            "0.2964, 0.3176, 0.365, 0.4472, 0.6047", \
-            "0.3801, 0.4056, 0.4635, 0.5577, 0.7212" \
+            "0.09265, 0.1047, 0.1354, 0.1991, 0.3323", \
+            "0.1177, 0.1296, 0.1602, 0.2243, 0.3576", \
+            "0.1778, 0.1912, 0.224, 0.2894, 0.4237", \
+            "0.2878, 0.3059, 0.3479, 0.42, 0.5563", \
+            "0.3702, 0.3918, 0.443, 0.5268, 0.6695" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02566, 0.03617, 0.06967, 0.1591, 0.3691", \
-            "0.02583, 0.03637, 0.07044, 0.1591, 0.3691", \
-            "0.0349, 0.0448, 0.07655, 0.163, 0.3699", \
-            "0.05821, 0.06998, 0.1003, 0.1776, 0.3766", \
-            "0.07884, 0.09281, 0.1276, 0.2008, 0.3887" \
+            "0.02482, 0.03388, 0.06267, 0.139, 0.3183", \
+            "0.02499, 0.03404, 0.06297, 0.1393, 0.3187", \
+            "0.03476, 0.0431, 0.06987, 0.1431, 0.3197", \
+            "0.05903, 0.06864, 0.0948, 0.1585, 0.3269", \
+            "0.08065, 0.09182, 0.1219, 0.1827, 0.3414" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1304, 0.144, 0.1817, 0.2704, 0.4684", \
-            "0.1597, 0.1734, 0.2114, 0.2995, 0.4963", \
-            "0.2085, 0.2222, 0.2604, 0.3508, 0.5471", \
-            "0.2993, 0.313, 0.3513, 0.442, 0.6381", \
-            "0.3672, 0.3811, 0.42, 0.5114, 0.71" \
+            "0.07637, 0.08774, 0.119, 0.1907, 0.3484", \
+            "0.1007, 0.112, 0.1432, 0.2151, 0.3728", \
+            "0.1512, 0.1643, 0.1975, 0.2704, 0.4289", \
+            "0.252, 0.27, 0.3123, 0.3893, 0.5482", \
+            "0.3303, 0.3517, 0.4031, 0.4885, 0.6508" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02213, 0.03386, 0.078, 0.2022, 0.4868", \
-            "0.02205, 0.03416, 0.07802, 0.2026, 0.487", \
-            "0.02215, 0.03414, 0.07835, 0.2026, 0.487", \
-            "0.02255, 0.03448, 0.07882, 0.2035, 0.4876", \
-            "0.02294, 0.03522, 0.08024, 0.2059, 0.4912" \
+            "0.02043, 0.03008, 0.06561, 0.1656, 0.3955", \
+            "0.02068, 0.0303, 0.06577, 0.1657, 0.3958", \
+            "0.0271, 0.03648, 0.06985, 0.1673, 0.3962", \
+            "0.04601, 0.057, 0.08791, 0.1761, 0.3998", \
+            "0.06344, 0.07591, 0.1096, 0.1916, 0.4085" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1199, 0.1337, 0.1684, 0.2408, 0.3995", \
-            "0.1498, 0.1635, 0.1982, 0.2703, 0.4238", \
-            "0.2181, 0.2326, 0.2686, 0.3415, 0.4962", \
-            "0.3567, 0.3744, 0.4162, 0.4943, 0.6501", \
-            "0.4488, 0.4689, 0.5157, 0.5974, 0.7536" \
+            "0.09371, 0.1059, 0.1365, 0.1996, 0.3325", \
+            "0.115, 0.127, 0.1576, 0.2212, 0.3545", \
+            "0.1621, 0.1754, 0.2084, 0.2736, 0.4075", \
+            "0.2575, 0.2748, 0.3156, 0.3869, 0.5228", \
+            "0.3294, 0.3496, 0.3982, 0.4781, 0.6194" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02379, 0.03399, 0.06754, 0.1577, 0.3691", \
-            "0.02385, 0.03423, 0.06795, 0.1577, 0.3691", \
-            "0.02612, 0.03634, 0.06942, 0.159, 0.3693", \
-            "0.03677, 0.04784, 0.08013, 0.1657, 0.3718", \
-            "0.0455, 0.05751, 0.09007, 0.1724, 0.3746" \
+            "0.02281, 0.03153, 0.0603, 0.1375, 0.318", \
+            "0.02287, 0.03166, 0.06054, 0.1377, 0.3186", \
+            "0.02877, 0.03753, 0.06541, 0.1406, 0.3193", \
+            "0.04635, 0.05595, 0.08312, 0.1526, 0.3251", \
+            "0.06312, 0.07374, 0.103, 0.1697, 0.3373" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09623, 0.1101, 0.1478, 0.2362, 0.4324", \
-            "0.1194, 0.1332, 0.1714, 0.2621, 0.4569", \
-            "0.1513, 0.1647, 0.2029, 0.2918, 0.489", \
-            "0.2099, 0.2238, 0.2618, 0.3519, 0.5477", \
-            "0.2507, 0.2654, 0.3045, 0.3948, 0.591" \
+            "0.1097, 0.1213, 0.1524, 0.2243, 0.3829", \
+            "0.1384, 0.1498, 0.1811, 0.2533, 0.4112", \
+            "0.1841, 0.1955, 0.2268, 0.299, 0.4581", \
+            "0.2643, 0.2762, 0.308, 0.3803, 0.5388", \
+            "0.3198, 0.3324, 0.365, 0.4376, 0.596" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02208, 0.03389, 0.07805, 0.2022, 0.487", \
-            "0.02202, 0.034, 0.07809, 0.2024, 0.487", \
-            "0.0215, 0.03374, 0.07877, 0.203, 0.4869", \
-            "0.02354, 0.03535, 0.07926, 0.2032, 0.4873", \
-            "0.02576, 0.03769, 0.08095, 0.2043, 0.4878" \
+            "0.02062, 0.03023, 0.06573, 0.1656, 0.3955", \
+            "0.02065, 0.03033, 0.06577, 0.1657, 0.3958", \
+            "0.02097, 0.03056, 0.0659, 0.1656, 0.3958", \
+            "0.02286, 0.0323, 0.06699, 0.1661, 0.3955", \
+            "0.02556, 0.03491, 0.06859, 0.1667, 0.396" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1266, 0.1404, 0.1754, 0.2483, 0.4037", \
-            "0.1558, 0.1697, 0.2049, 0.2776, 0.4327", \
-            "0.2063, 0.2202, 0.2554, 0.3292, 0.4841", \
-            "0.3061, 0.3204, 0.3561, 0.4297, 0.5844", \
-            "0.381, 0.3963, 0.4334, 0.5079, 0.6627" \
+            "0.1218, 0.1338, 0.1645, 0.2277, 0.3611", \
+            "0.1503, 0.1623, 0.193, 0.2568, 0.3901", \
+            "0.1962, 0.2082, 0.2388, 0.3021, 0.4364", \
+            "0.2843, 0.2965, 0.3275, 0.3912, 0.5247", \
+            "0.3511, 0.3639, 0.3958, 0.4601, 0.5938" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02381, 0.03395, 0.06738, 0.1577, 0.3691", \
-            "0.02385, 0.03421, 0.06797, 0.1585, 0.369", \
-            "0.02404, 0.03438, 0.06788, 0.1584, 0.369", \
-            "0.02608, 0.03616, 0.06929, 0.1587, 0.3691", \
-            "0.02992, 0.03988, 0.07191, 0.1605, 0.3697" \
+            "0.02288, 0.0316, 0.06038, 0.1375, 0.3181", \
+            "0.02292, 0.03168, 0.06057, 0.1378, 0.3185", \
+            "0.02292, 0.03167, 0.06039, 0.1375, 0.3184", \
+            "0.02425, 0.03293, 0.06144, 0.1381, 0.3179", \
+            "0.02665, 0.03532, 0.06331, 0.139, 0.3187" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1304, 0.144, 0.1817, 0.2704, 0.4684", \
-            "0.1597, 0.1734, 0.2114, 0.2995, 0.4963", \
-            "0.2085, 0.2222, 0.2604, 0.3508, 0.5471", \
-            "0.2993, 0.313, 0.3513, 0.442, 0.6381", \
-            "0.3672, 0.3811, 0.42, 0.5114, 0.71" \
+            "0.1097, 0.1213, 0.1524, 0.2243, 0.3829", \
+            "0.1384, 0.1498, 0.1811, 0.2533, 0.4112", \
+            "0.1841, 0.1955, 0.2268, 0.299, 0.4581", \
+            "0.2643, 0.2762, 0.3123, 0.3893, 0.5482", \
+            "0.3303, 0.3517, 0.4031, 0.4885, 0.6508" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02213, 0.03389, 0.07805, 0.2022, 0.487", \
-            "0.02205, 0.03416, 0.07809, 0.2026, 0.487", \
-            "0.02215, 0.03414, 0.07877, 0.203, 0.487", \
-            "0.02354, 0.03535, 0.07926, 0.2035, 0.4876", \
-            "0.02576, 0.03769, 0.08095, 0.2059, 0.4912" \
+            "0.02062, 0.03023, 0.06573, 0.1656, 0.3955", \
+            "0.02068, 0.03033, 0.06577, 0.1657, 0.3958", \
+            "0.0271, 0.03648, 0.06985, 0.1673, 0.3962", \
+            "0.04601, 0.057, 0.08791, 0.1761, 0.3998", \
+            "0.06344, 0.07591, 0.1096, 0.1916, 0.4085" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1266, 0.1404, 0.1754, 0.2483, 0.4037", \
-            "0.1558, 0.1697, 0.2049, 0.2776, 0.4327", \
-            "0.2181, 0.2326, 0.2686, 0.3415, 0.4962", \
-            "0.3567, 0.3744, 0.4162, 0.4943, 0.6501", \
-            "0.4488, 0.4689, 0.5157, 0.5974, 0.7536" \
+            "0.1218, 0.1338, 0.1645, 0.2277, 0.3611", \
+            "0.1503, 0.1623, 0.193, 0.2568, 0.3901", \
+            "0.1962, 0.2082, 0.2388, 0.3021, 0.4364", \
+            "0.2843, 0.2965, 0.3275, 0.3912, 0.5247", \
+            "0.3511, 0.3639, 0.3982, 0.4781, 0.6194" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02381, 0.03399, 0.06754, 0.1577, 0.3691", \
-            "0.02385, 0.03423, 0.06797, 0.1585, 0.3691", \
-            "0.02612, 0.03634, 0.06942, 0.159, 0.3693", \
-            "0.03677, 0.04784, 0.08013, 0.1657, 0.3718", \
-            "0.0455, 0.05751, 0.09007, 0.1724, 0.3746" \
+            "0.02288, 0.0316, 0.06038, 0.1375, 0.3181", \
+            "0.02292, 0.03168, 0.06057, 0.1378, 0.3186", \
+            "0.02877, 0.03753, 0.06541, 0.1406, 0.3193", \
+            "0.04635, 0.05595, 0.08312, 0.1526, 0.3251", \
+            "0.06312, 0.07374, 0.103, 0.1697, 0.3373" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008249, 0.008463, 0.00885, 0.009209, 0.009293", \
-            "0.007872, 0.007995, 0.008369, 0.008595, 0.008726", \
-            "0.008943, 0.008863, 0.008968, 0.009241, 0.009583", \
-            "0.0166, 0.01609, 0.01568, 0.01562, 0.01573", \
-            "0.02813, 0.02724, 0.02633, 0.02589, 0.02579" \
+            "0.00823, 0.008459, 0.008936, 0.009243, 0.009417", \
+            "0.007884, 0.007985, 0.008354, 0.008689, 0.008832", \
+            "0.009137, 0.008997, 0.009048, 0.009319, 0.009689", \
+            "0.01737, 0.01666, 0.01605, 0.01586, 0.01596", \
+            "0.02947, 0.02832, 0.02702, 0.02636, 0.02617" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01953, 0.01977, 0.02013, 0.02044, 0.02033", \
-            "0.0192, 0.01932, 0.01966, 0.0199, 0.01983", \
-            "0.02054, 0.02042, 0.02055, 0.0209, 0.02116", \
-            "0.02854, 0.02791, 0.02747, 0.02747, 0.02762", \
-            "0.04016, 0.03916, 0.03813, 0.03777, 0.03775" \
+            "0.01928, 0.01946, 0.01991, 0.02017, 0.02026", \
+            "0.01894, 0.01902, 0.01941, 0.01978, 0.02015", \
+            "0.02046, 0.02025, 0.02033, 0.02065, 0.02103", \
+            "0.02899, 0.02816, 0.02748, 0.02739, 0.02754", \
+            "0.04113, 0.03988, 0.03843, 0.03786, 0.03778" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008265, 0.008466, 0.008863, 0.009214, 0.009307", \
-            "0.007874, 0.007969, 0.008359, 0.008584, 0.008711", \
-            "0.008938, 0.008856, 0.008957, 0.009219, 0.009569", \
-            "0.01659, 0.01607, 0.01566, 0.0156, 0.01571", \
-            "0.02811, 0.02722, 0.02631, 0.02587, 0.02576" \
+            "0.007828, 0.008045, 0.008526, 0.008831, 0.009008", \
+            "0.007475, 0.007583, 0.007958, 0.008273, 0.008431", \
+            "0.008724, 0.008583, 0.008633, 0.008896, 0.00925", \
+            "0.01695, 0.01624, 0.01563, 0.01544, 0.01553", \
+            "0.02904, 0.0279, 0.0266, 0.02593, 0.02574" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01959, 0.01981, 0.02018, 0.02049, 0.02037", \
-            "0.01924, 0.01936, 0.0197, 0.01993, 0.01986", \
-            "0.02058, 0.02045, 0.02059, 0.02094, 0.02121", \
-            "0.02858, 0.02795, 0.02751, 0.0275, 0.02767", \
-            "0.04021, 0.0392, 0.03817, 0.03781, 0.0378" \
+            "0.0197, 0.01989, 0.02031, 0.0206, 0.02076", \
+            "0.01936, 0.01946, 0.01984, 0.02022, 0.02055", \
+            "0.02089, 0.02069, 0.02076, 0.02108, 0.02148", \
+            "0.02941, 0.0286, 0.02792, 0.02783, 0.02798", \
+            "0.04157, 0.04032, 0.03887, 0.0383, 0.03822" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01756, 0.01776, 0.019, 0.01845, 0.0187", \
-            "0.01695, 0.01704, 0.01755, 0.01799, 0.01815", \
-            "0.02011, 0.02028, 0.0207, 0.02127, 0.02117", \
-            "0.03933, 0.03949, 0.03996, 0.04041, 0.04051", \
-            "0.0688, 0.06895, 0.06937, 0.06976, 0.06996" \
+            "0.008379, 0.00864, 0.009082, 0.009451, 0.009467", \
+            "0.007591, 0.007744, 0.008133, 0.008414, 0.008431", \
+            "0.009646, 0.009602, 0.009753, 0.01009, 0.01035", \
+            "0.02542, 0.02493, 0.02455, 0.02451, 0.02464", \
+            "0.04914, 0.04824, 0.04735, 0.04694, 0.04693" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04939, 0.04959, 0.04893, 0.05024, 0.04824", \
-            "0.05087, 0.05077, 0.05122, 0.05126, 0.051", \
-            "0.05655, 0.05656, 0.05699, 0.05745, 0.05747", \
-            "0.08138, 0.0812, 0.0813, 0.08161, 0.08191", \
-            "0.1153, 0.1148, 0.1147, 0.1148, 0.1151" \
+            "0.03528, 0.03542, 0.03587, 0.0363, 0.03642", \
+            "0.03455, 0.0346, 0.03512, 0.03547, 0.03586", \
+            "0.03703, 0.03694, 0.03713, 0.03752, 0.03772", \
+            "0.05329, 0.05271, 0.05234, 0.05245, 0.05273", \
+            "0.07714, 0.07615, 0.07519, 0.07495, 0.07505" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03803, 0.03867, 0.03844, 0.03911, 0.03913", \
-            "0.03842, 0.0385, 0.03876, 0.03941, 0.03941", \
-            "0.04275, 0.04282, 0.04327, 0.04369, 0.04399", \
-            "0.06339, 0.06351, 0.06389, 0.06424, 0.06451", \
-            "0.09203, 0.09212, 0.09236, 0.09281, 0.0931" \
+            "0.02878, 0.02903, 0.02887, 0.02965, 0.0303", \
+            "0.02833, 0.02849, 0.02886, 0.02934, 0.02848", \
+            "0.02979, 0.02992, 0.03033, 0.03063, 0.03089", \
+            "0.03857, 0.0386, 0.03889, 0.03929, 0.03934", \
+            "0.05157, 0.05153, 0.05175, 0.0521, 0.05236" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02411, 0.02432, 0.02492, 0.02527, 0.02526", \
-            "0.02345, 0.0238, 0.02391, 0.02441, 0.02452", \
-            "0.02658, 0.02673, 0.02723, 0.0281, 0.0272", \
-            "0.04495, 0.04498, 0.0453, 0.04582, 0.04568", \
-            "0.0716, 0.07151, 0.07169, 0.07219, 0.07217" \
+            "0.0168, 0.01704, 0.01764, 0.01785, 0.01793", \
+            "0.0161, 0.01623, 0.01676, 0.01696, 0.01694", \
+            "0.01721, 0.01733, 0.01777, 0.01817, 0.01834", \
+            "0.02564, 0.02568, 0.02602, 0.02643, 0.02676", \
+            "0.0385, 0.03845, 0.0387, 0.03908, 0.03943" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02779, 0.02821, 0.02872, 0.02878, 0.02891", \
-            "0.02768, 0.02777, 0.02816, 0.0287, 0.02878", \
-            "0.03143, 0.03155, 0.03198, 0.03248, 0.03258", \
-            "0.05136, 0.0515, 0.05192, 0.05233, 0.05251", \
-            "0.08041, 0.08053, 0.08087, 0.08129, 0.08153" \
+            "0.01858, 0.01884, 0.01898, 0.01955, 0.01988", \
+            "0.01796, 0.01811, 0.0185, 0.01888, 0.01846", \
+            "0.01972, 0.01976, 0.02004, 0.02036, 0.02062", \
+            "0.032, 0.03176, 0.03172, 0.0319, 0.03199", \
+            "0.05036, 0.04988, 0.04955, 0.04952, 0.04965" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03675, 0.03695, 0.03693, 0.03776, 0.03675", \
-            "0.03716, 0.03729, 0.03756, 0.03784, 0.03776", \
-            "0.04156, 0.04165, 0.04211, 0.04278, 0.04234", \
-            "0.06317, 0.06309, 0.0633, 0.06371, 0.0638", \
-            "0.09343, 0.09316, 0.09321, 0.09348, 0.09362" \
+            "0.02604, 0.02623, 0.02675, 0.02707, 0.02717", \
+            "0.02533, 0.02541, 0.02594, 0.02622, 0.0264", \
+            "0.02712, 0.02713, 0.02745, 0.02785, 0.02803", \
+            "0.03947, 0.03919, 0.03918, 0.03944, 0.03975", \
+            "0.05782, 0.0573, 0.05694, 0.05702, 0.05724" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004491;
-      rise_capacitance : 0.004491;
-      rise_capacitance_range (0.002671, 0.004491);
-      fall_capacitance : 0.004492;
-      fall_capacitance_range (0.002639, 0.004492);
+      capacitance : 0.00378;
+      rise_capacitance : 0.003775;
+      rise_capacitance_range (0.002856, 0.004672);
+      fall_capacitance : 0.003784;
+      fall_capacitance_range (0.002834, 0.004673);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002037");
+          values ("-0.001889");
         }
         fall_power (scalar) {
-          values ("0.002235");
+          values ("0.002113");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004522;
-      rise_capacitance : 0.004522;
-      rise_capacitance_range (0.002665, 0.004522);
-      fall_capacitance : 0.004523;
-      fall_capacitance_range (0.002634, 0.004523);
+      capacitance : 0.003781;
+      rise_capacitance : 0.003777;
+      rise_capacitance_range (0.002855, 0.004676);
+      fall_capacitance : 0.003786;
+      fall_capacitance_range (0.002834, 0.004676);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00238");
+          values ("-0.002682");
         }
         fall_power (scalar) {
-          values ("0.002572");
+          values ("0.0029");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0125;
-      rise_capacitance : 0.0125;
-      rise_capacitance_range (0.01213, 0.0125);
-      fall_capacitance : 0.0125;
-      fall_capacitance_range (0.01214, 0.0125);
+      capacitance : 0.01118;
+      rise_capacitance : 0.0112;
+      rise_capacitance_range (0.01061, 0.0121);
+      fall_capacitance : 0.01115;
+      fall_capacitance_range (0.01054, 0.01204);
       internal_power () {
         rise_power (scalar) {
-          values ("0.005582");
+          values ("-0.002525");
         }
         fall_power (scalar) {
-          values ("0.02692");
+          values ("0.01676");
         }
       }
     }

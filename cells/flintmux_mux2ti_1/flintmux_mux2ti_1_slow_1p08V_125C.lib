@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 29.0304;
-    cell_leakage_power : 1437;
+    area : 18.144;
+    cell_leakage_power : 1004;
     leakage_power () {
-      value : 1132;
+      value : 732.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1398;
+      value : 999.2;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1194;
+      value : 795;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1864;
+      value : 1397;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1598;
+      value : 1131;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1461;
+      value : 1062;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1292;
+      value : 823.9;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1558;
+      value : 1091;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1915, 0.2229, 0.3126, 0.5297, 1.011", \
-            "0.2211, 0.2527, 0.3423, 0.5591, 1.041", \
-            "0.3147, 0.3461, 0.4356, 0.6526, 1.135", \
-            "0.557, 0.6, 0.6996, 0.9183, 1.401", \
-            "0.7389, 0.7948, 0.9123, 1.134, 1.616" \
+            "0.1774, 0.2037, 0.2778, 0.4536, 0.8433", \
+            "0.2068, 0.2331, 0.3073, 0.4831, 0.8726", \
+            "0.2997, 0.3259, 0.3997, 0.5759, 0.9657", \
+            "0.531, 0.568, 0.6522, 0.8303, 1.221", \
+            "0.7041, 0.7522, 0.8544, 1.037, 1.426" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05559, 0.08249, 0.1878, 0.4877, 1.175", \
-            "0.05584, 0.08307, 0.1884, 0.4879, 1.175", \
-            "0.0587, 0.08503, 0.1887, 0.4879, 1.175", \
-            "0.1035, 0.1248, 0.2107, 0.4945, 1.176", \
-            "0.1448, 0.1701, 0.2464, 0.5061, 1.181" \
+            "0.05257, 0.07401, 0.1581, 0.3994, 0.9545", \
+            "0.05262, 0.07424, 0.1584, 0.3997, 0.9545", \
+            "0.05712, 0.07684, 0.1593, 0.3995, 0.9545", \
+            "0.1043, 0.1215, 0.1856, 0.4085, 0.9571", \
+            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2386, 0.2752, 0.3612, 0.546, 0.9359", \
-            "0.2672, 0.3009, 0.3863, 0.5709, 0.9609", \
-            "0.3554, 0.389, 0.4749, 0.6598, 1.05", \
-            "0.6032, 0.6461, 0.7428, 0.934, 1.327", \
-            "0.7841, 0.8378, 0.9511, 1.153, 1.547" \
+            "0.2243, 0.255, 0.3293, 0.4886, 0.8223", \
+            "0.2515, 0.2805, 0.3546, 0.5136, 0.847", \
+            "0.3398, 0.3685, 0.4425, 0.6025, 0.9361", \
+            "0.5781, 0.6153, 0.6998, 0.8655, 1.203", \
+            "0.7515, 0.7979, 0.898, 1.074, 1.412" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06334, 0.08871, 0.1688, 0.3865, 0.9", \
-            "0.06413, 0.08861, 0.1702, 0.3868, 0.8999", \
-            "0.0652, 0.08963, 0.1708, 0.3868, 0.9", \
-            "0.1064, 0.1279, 0.1972, 0.4014, 0.9041", \
-            "0.1467, 0.171, 0.2352, 0.4203, 0.9142" \
+            "0.06105, 0.08289, 0.151, 0.3359, 0.7718", \
+            "0.0617, 0.08251, 0.1515, 0.3362, 0.7718", \
+            "0.06333, 0.08394, 0.1523, 0.3365, 0.7718", \
+            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
+            "0.1496, 0.1698, 0.2222, 0.3747, 0.7879" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1932, 0.2246, 0.3144, 0.5315, 1.013", \
-            "0.2225, 0.2542, 0.3439, 0.5607, 1.042", \
-            "0.3156, 0.3471, 0.4367, 0.6537, 1.136", \
-            "0.5578, 0.6008, 0.7004, 0.9192, 1.402", \
-            "0.7396, 0.7955, 0.9131, 1.135, 1.617" \
+            "0.177, 0.2032, 0.2773, 0.4531, 0.8427", \
+            "0.2062, 0.2325, 0.3065, 0.4824, 0.8719", \
+            "0.2994, 0.3255, 0.3993, 0.5755, 0.9653", \
+            "0.5308, 0.5678, 0.652, 0.8301, 1.221", \
+            "0.704, 0.7521, 0.8542, 1.036, 1.425" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05581, 0.08275, 0.1879, 0.4877, 1.175", \
-            "0.05605, 0.08309, 0.1883, 0.4879, 1.175", \
-            "0.0589, 0.08519, 0.1889, 0.4879, 1.175", \
-            "0.1035, 0.125, 0.2108, 0.4946, 1.176", \
-            "0.1448, 0.1701, 0.2465, 0.5062, 1.181" \
+            "0.05246, 0.07392, 0.1581, 0.3993, 0.9544", \
+            "0.05254, 0.07415, 0.1584, 0.3996, 0.9545", \
+            "0.0571, 0.0768, 0.1593, 0.3994, 0.9545", \
+            "0.1043, 0.1216, 0.1856, 0.4085, 0.9571", \
+            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2394, 0.2761, 0.3622, 0.547, 0.9369", \
-            "0.268, 0.3018, 0.3872, 0.5719, 0.9618", \
-            "0.3561, 0.3897, 0.4756, 0.6606, 1.051", \
-            "0.6038, 0.6468, 0.7435, 0.9348, 1.328", \
-            "0.7847, 0.8385, 0.9518, 1.153, 1.548" \
+            "0.2242, 0.2549, 0.3292, 0.4883, 0.8219", \
+            "0.2517, 0.2807, 0.3549, 0.5136, 0.847", \
+            "0.34, 0.3687, 0.4427, 0.6025, 0.9362", \
+            "0.5782, 0.6155, 0.7, 0.8656, 1.203", \
+            "0.7517, 0.7982, 0.8982, 1.074, 1.412" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0635, 0.08882, 0.1688, 0.3865, 0.9", \
-            "0.06427, 0.08878, 0.1703, 0.3867, 0.8999", \
-            "0.06533, 0.08971, 0.1708, 0.3868, 0.9", \
-            "0.1064, 0.1278, 0.1972, 0.4015, 0.9042", \
-            "0.1469, 0.171, 0.2353, 0.4204, 0.9144" \
+            "0.06114, 0.08295, 0.1511, 0.3359, 0.7719", \
+            "0.06178, 0.08256, 0.1516, 0.3362, 0.7718", \
+            "0.06337, 0.08397, 0.1523, 0.3365, 0.7718", \
+            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
+            "0.1496, 0.1698, 0.2221, 0.3747, 0.7879" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.3171, 0.3485, 0.4384, 0.6574, 1.14", \
-            "0.3502, 0.3823, 0.4739, 0.6902, 1.172", \
-            "0.445, 0.4769, 0.5676, 0.7839, 1.266", \
-            "0.6506, 0.6825, 0.7732, 0.9907, 1.473", \
-            "0.8055, 0.8373, 0.9281, 1.145, 1.627" \
+            "0.1793, 0.2055, 0.2796, 0.4553, 0.845", \
+            "0.2107, 0.237, 0.3111, 0.487, 0.8764", \
+            "0.2987, 0.325, 0.3989, 0.5753, 0.9649", \
+            "0.5298, 0.5644, 0.6476, 0.8264, 1.217", \
+            "0.714, 0.7583, 0.8561, 1.039, 1.429" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05116, 0.07927, 0.1864, 0.4876, 1.174", \
-            "0.05146, 0.07988, 0.1871, 0.4877, 1.175", \
-            "0.05169, 0.07968, 0.1865, 0.4876, 1.175", \
-            "0.05184, 0.07988, 0.1876, 0.4883, 1.175", \
-            "0.05191, 0.07994, 0.1874, 0.4883, 1.175" \
+            "0.0472, 0.06991, 0.1563, 0.3992, 0.9544", \
+            "0.04727, 0.06991, 0.1566, 0.3996, 0.9545", \
+            "0.049, 0.07118, 0.1568, 0.3994, 0.9544", \
+            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
+            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.298, 0.3313, 0.416, 0.5972, 0.9881", \
-            "0.3311, 0.3647, 0.4507, 0.6312, 1.021", \
-            "0.431, 0.4646, 0.5496, 0.7308, 1.12", \
-            "0.7237, 0.7611, 0.8518, 1.036, 1.426", \
-            "0.9716, 1.015, 1.115, 1.305, 1.696" \
+            "0.2252, 0.2566, 0.3304, 0.4865, 0.8194", \
+            "0.2557, 0.2848, 0.3593, 0.5158, 0.8487", \
+            "0.3347, 0.3637, 0.4381, 0.5952, 0.9284", \
+            "0.5478, 0.5837, 0.6682, 0.8315, 1.167", \
+            "0.7142, 0.7579, 0.8555, 1.027, 1.363" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05844, 0.08285, 0.1637, 0.3843, 0.8997", \
-            "0.05883, 0.08304, 0.1641, 0.3843, 0.8997", \
-            "0.05874, 0.08313, 0.165, 0.3844, 0.8997", \
-            "0.07062, 0.0947, 0.1734, 0.3881, 0.9004", \
-            "0.08894, 0.1136, 0.1901, 0.3981, 0.9045" \
+            "0.05571, 0.07622, 0.1454, 0.3331, 0.7716", \
+            "0.05581, 0.07636, 0.1457, 0.3333, 0.7715", \
+            "0.05636, 0.07692, 0.1461, 0.3334, 0.7716", \
+            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
+            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2311, 0.2637, 0.353, 0.5713, 1.053", \
-            "0.2656, 0.2976, 0.3876, 0.6045, 1.086", \
-            "0.3377, 0.3697, 0.461, 0.6782, 1.16", \
-            "0.4745, 0.5055, 0.5955, 0.8136, 1.296", \
-            "0.5757, 0.6075, 0.6969, 0.9152, 1.398" \
+            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
+            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
+            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
+            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
+            "0.7339, 0.7611, 0.8361, 1.013, 1.403" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05109, 0.07927, 0.1864, 0.4878, 1.174", \
-            "0.05162, 0.0793, 0.1867, 0.4878, 1.174", \
-            "0.05124, 0.0794, 0.1868, 0.4878, 1.175", \
-            "0.05082, 0.07852, 0.1876, 0.4887, 1.175", \
-            "0.05291, 0.0805, 0.1864, 0.4893, 1.175" \
+            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
+            "0.04763, 0.07036, 0.1567, 0.3997, 0.9543", \
+            "0.0477, 0.07038, 0.1568, 0.3995, 0.9545", \
+            "0.04912, 0.07152, 0.157, 0.399, 0.9541", \
+            "0.05174, 0.07366, 0.1582, 0.3998, 0.9537" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.3105, 0.344, 0.4293, 0.6115, 1.001", \
-            "0.3447, 0.3787, 0.4655, 0.6461, 1.035", \
-            "0.4391, 0.4731, 0.5593, 0.7409, 1.13", \
-            "0.6556, 0.6895, 0.7755, 0.9574, 1.347", \
-            "0.8317, 0.8661, 0.9526, 1.135, 1.524" \
+            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
+            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
+            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
+            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
+            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05846, 0.08259, 0.1634, 0.3841, 0.8997", \
-            "0.05873, 0.08296, 0.1646, 0.3842, 0.8997", \
-            "0.0587, 0.08305, 0.164, 0.3843, 0.8999", \
-            "0.05943, 0.08377, 0.1643, 0.3843, 0.9", \
-            "0.06192, 0.08589, 0.1659, 0.3848, 0.9" \
+            "0.05582, 0.07635, 0.1455, 0.3331, 0.7715", \
+            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
+            "0.05595, 0.07651, 0.1459, 0.3336, 0.7718", \
+            "0.05632, 0.07676, 0.1458, 0.3324, 0.771", \
+            "0.05797, 0.07832, 0.147, 0.3335, 0.7706" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.3171, 0.3485, 0.4384, 0.6574, 1.14", \
-            "0.3502, 0.3823, 0.4739, 0.6902, 1.172", \
-            "0.445, 0.4769, 0.5676, 0.7839, 1.266", \
-            "0.6506, 0.6825, 0.7732, 0.9907, 1.473", \
-            "0.8055, 0.8373, 0.9281, 1.145, 1.627" \
+            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
+            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
+            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
+            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
+            "0.7339, 0.7611, 0.8561, 1.039, 1.429" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05116, 0.07927, 0.1864, 0.4878, 1.174", \
-            "0.05162, 0.07988, 0.1871, 0.4878, 1.175", \
-            "0.05169, 0.07968, 0.1868, 0.4878, 1.175", \
-            "0.05184, 0.07988, 0.1876, 0.4887, 1.175", \
-            "0.05291, 0.0805, 0.1874, 0.4893, 1.175" \
+            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
+            "0.04763, 0.07036, 0.1567, 0.3997, 0.9545", \
+            "0.049, 0.07118, 0.1568, 0.3995, 0.9545", \
+            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
+            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.3105, 0.344, 0.4293, 0.6115, 1.001", \
-            "0.3447, 0.3787, 0.4655, 0.6461, 1.035", \
-            "0.4391, 0.4731, 0.5593, 0.7409, 1.13", \
-            "0.7237, 0.7611, 0.8518, 1.036, 1.426", \
-            "0.9716, 1.015, 1.115, 1.305, 1.696" \
+            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
+            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
+            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
+            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
+            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05846, 0.08285, 0.1637, 0.3843, 0.8997", \
-            "0.05883, 0.08304, 0.1646, 0.3843, 0.8997", \
-            "0.05874, 0.08313, 0.165, 0.3844, 0.8999", \
-            "0.07062, 0.0947, 0.1734, 0.3881, 0.9004", \
-            "0.08894, 0.1136, 0.1901, 0.3981, 0.9045" \
+            "0.05582, 0.07635, 0.1455, 0.3331, 0.7716", \
+            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
+            "0.05636, 0.07692, 0.1461, 0.3336, 0.7718", \
+            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
+            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005237, 0.005945, 0.006233, 0.006429, 0.00652", \
-            "0.005538, 0.005696, 0.005943, 0.006114, 0.006185", \
-            "0.005318, 0.005424, 0.005646, 0.005845, 0.005969", \
-            "0.005917, 0.005923, 0.006031, 0.006215, 0.006379", \
-            "0.007278, 0.007201, 0.007211, 0.007333, 0.007485" \
+            "0.005274, 0.00583, 0.006127, 0.006352, 0.006471", \
+            "0.005401, 0.005564, 0.005866, 0.006041, 0.006125", \
+            "0.005192, 0.005295, 0.005524, 0.005757, 0.005906", \
+            "0.005877, 0.00586, 0.005953, 0.006138, 0.006321", \
+            "0.007345, 0.007217, 0.007184, 0.007294, 0.007456" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008324, 0.01291, 0.01317, 0.01333, 0.01332", \
-            "0.0124, 0.0126, 0.01289, 0.01316, 0.01313", \
-            "0.01226, 0.01238, 0.01263, 0.01283, 0.01296", \
-            "0.01294, 0.01292, 0.01304, 0.01325, 0.01342", \
-            "0.01429, 0.01417, 0.01417, 0.01431, 0.01447" \
+            "0.008858, 0.01263, 0.01293, 0.01316, 0.01323", \
+            "0.01212, 0.01231, 0.01264, 0.01284, 0.01296", \
+            "0.01198, 0.0121, 0.01237, 0.0126, 0.01276", \
+            "0.01275, 0.01271, 0.0128, 0.01303, 0.01322", \
+            "0.01422, 0.01405, 0.01399, 0.01411, 0.0143" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00525, 0.005959, 0.006255, 0.006446, 0.006534", \
-            "0.005561, 0.005715, 0.005957, 0.006122, 0.006186", \
-            "0.005335, 0.005438, 0.005655, 0.005847, 0.005964", \
-            "0.005925, 0.00593, 0.006034, 0.006213, 0.006371", \
-            "0.00728, 0.007201, 0.00721, 0.007329, 0.007475" \
+            "0.0051, 0.005565, 0.005869, 0.006089, 0.006196", \
+            "0.005148, 0.005308, 0.005605, 0.005777, 0.005855", \
+            "0.004935, 0.005036, 0.005261, 0.005488, 0.00563", \
+            "0.005614, 0.005597, 0.005686, 0.005867, 0.006044", \
+            "0.007076, 0.006947, 0.006913, 0.00702, 0.007177" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008223, 0.01294, 0.01322, 0.01342, 0.01336", \
-            "0.01242, 0.01261, 0.01291, 0.01314, 0.01318", \
-            "0.01228, 0.0124, 0.01265, 0.01287, 0.01299", \
-            "0.01295, 0.01294, 0.01306, 0.01327, 0.01344", \
-            "0.01431, 0.01419, 0.01419, 0.01433, 0.01449" \
+            "0.008977, 0.01289, 0.0132, 0.01342, 0.01348", \
+            "0.01239, 0.01258, 0.01292, 0.0131, 0.01321", \
+            "0.01227, 0.01238, 0.01265, 0.01288, 0.01304", \
+            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351", \
+            "0.0145, 0.01433, 0.01427, 0.0144, 0.01459" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01241, 0.01262, 0.01287, 0.01325, 0.01328", \
-            "0.01163, 0.01177, 0.01198, 0.01219, 0.01227", \
-            "0.01132, 0.01148, 0.01181, 0.01192, 0.012", \
-            "0.01307, 0.01323, 0.01355, 0.01362, 0.0137", \
-            "0.01637, 0.01651, 0.01678, 0.01691, 0.017" \
+            "0.005897, 0.006394, 0.006688, 0.006913, 0.007017", \
+            "0.005504, 0.005698, 0.005978, 0.006053, 0.006138", \
+            "0.005126, 0.005246, 0.005499, 0.005778, 0.005912", \
+            "0.006162, 0.006184, 0.006317, 0.006536, 0.006722", \
+            "0.008677, 0.008616, 0.008646, 0.008798, 0.008975" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0323, 0.0327, 0.03282, 0.03352, 0.03303", \
-            "0.03188, 0.03196, 0.03221, 0.03177, 0.03248", \
-            "0.03271, 0.03284, 0.03315, 0.03333, 0.03338", \
-            "0.03547, 0.03558, 0.03577, 0.03602, 0.03618", \
-            "0.03953, 0.03955, 0.03975, 0.03996, 0.04008" \
+            "0.01941, 0.02324, 0.02332, 0.02362, 0.02242", \
+            "0.02213, 0.02229, 0.0227, 0.02293, 0.0232", \
+            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228", \
+            "0.02296, 0.02297, 0.02315, 0.02343, 0.02365", \
+            "0.02547, 0.02538, 0.02541, 0.02561, 0.02583" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02528, 0.02527, 0.02582, 0.02616, 0.02574", \
-            "0.02456, 0.02483, 0.02511, 0.0246, 0.02538", \
-            "0.0246, 0.02477, 0.02494, 0.02537, 0.02544", \
-            "0.02677, 0.02689, 0.02719, 0.02741, 0.02753", \
-            "0.03035, 0.03046, 0.03072, 0.03092, 0.03101" \
+            "0.0188, 0.01912, 0.01933, 0.01982, 0.01933", \
+            "0.01832, 0.01861, 0.01889, 0.01816, 0.02038", \
+            "0.01822, 0.01839, 0.01876, 0.01911, 0.01906", \
+            "0.01886, 0.019, 0.01927, 0.01953, 0.01967", \
+            "0.02024, 0.02036, 0.02059, 0.02084, 0.02101" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01607, 0.0165, 0.01678, 0.01703, 0.01727", \
-            "0.01537, 0.01569, 0.01603, 0.01617, 0.01625", \
-            "0.01518, 0.01535, 0.01574, 0.01578, 0.01587", \
-            "0.01688, 0.01701, 0.0173, 0.01753, 0.01764", \
-            "0.02007, 0.02016, 0.02042, 0.02065, 0.02078" \
+            "0.01115, 0.0115, 0.01178, 0.01203, 0.01229", \
+            "0.01069, 0.01086, 0.01122, 0.01137, 0.01148", \
+            "0.01035, 0.01051, 0.01085, 0.01104, 0.01116", \
+            "0.01097, 0.01111, 0.01141, 0.01167, 0.0118", \
+            "0.0124, 0.0125, 0.01278, 0.01304, 0.01319" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01884, 0.01895, 0.01935, 0.01971, 0.01951", \
-            "0.0181, 0.0183, 0.01855, 0.01839, 0.01882", \
-            "0.01796, 0.01812, 0.01837, 0.01865, 0.01872", \
-            "0.01992, 0.02006, 0.02037, 0.02051, 0.02061", \
-            "0.02336, 0.02349, 0.02375, 0.02391, 0.024" \
+            "0.01235, 0.01276, 0.01301, 0.01336, 0.01318", \
+            "0.01191, 0.01215, 0.01243, 0.0121, 0.01326", \
+            "0.01167, 0.01182, 0.01213, 0.01244, 0.01248", \
+            "0.01251, 0.01259, 0.0128, 0.01304, 0.0132", \
+            "0.01446, 0.01449, 0.01462, 0.01482, 0.01499" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02418, 0.0246, 0.0248, 0.02528, 0.02515", \
-            "0.02362, 0.02382, 0.02412, 0.02397, 0.02436", \
-            "0.02395, 0.02409, 0.02444, 0.02456, 0.02462", \
-            "0.02618, 0.02629, 0.02654, 0.02678, 0.02691", \
-            "0.0298, 0.02986, 0.03008, 0.03031, 0.03043" \
+            "0.01528, 0.01737, 0.01755, 0.01782, 0.01736", \
+            "0.01641, 0.01657, 0.01696, 0.01715, 0.01734", \
+            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698", \
+            "0.01697, 0.01704, 0.01728, 0.01755, 0.01772", \
+            "0.01894, 0.01894, 0.0191, 0.01933, 0.01951" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00416;
-      rise_capacitance : 0.00416;
-      rise_capacitance_range (0.002508, 0.00416);
-      fall_capacitance : 0.00416;
-      fall_capacitance_range (0.002476, 0.00416);
+      capacitance : 0.003531;
+      rise_capacitance : 0.003529;
+      rise_capacitance_range (0.002693, 0.004341);
+      fall_capacitance : 0.003534;
+      fall_capacitance_range (0.002672, 0.004341);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001284");
+          values ("-0.001183");
         }
         fall_power (scalar) {
-          values ("0.0014");
+          values ("0.001319");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004191;
-      rise_capacitance : 0.004191;
-      rise_capacitance_range (0.002503, 0.004191);
-      fall_capacitance : 0.004191;
-      fall_capacitance_range (0.002471, 0.004191);
+      capacitance : 0.003533;
+      rise_capacitance : 0.00353;
+      rise_capacitance_range (0.002693, 0.004344);
+      fall_capacitance : 0.003535;
+      fall_capacitance_range (0.002671, 0.004344);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001506");
+          values ("-0.001706");
         }
         fall_power (scalar) {
-          values ("0.001615");
+          values ("0.001834");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01164;
-      rise_capacitance : 0.01164;
-      rise_capacitance_range (0.01131, 0.01164);
-      fall_capacitance : 0.01164;
-      fall_capacitance_range (0.01131, 0.01164);
+      capacitance : 0.01053;
+      rise_capacitance : 0.01056;
+      rise_capacitance_range (0.009972, 0.01141);
+      fall_capacitance : 0.0105;
+      fall_capacitance_range (0.009904, 0.01134);
       internal_power () {
         rise_power (scalar) {
-          values ("0.003955");
+          values ("-0.001301");
         }
         fall_power (scalar) {
-          values ("0.01707");
+          values ("0.01075");
         }
       }
     }

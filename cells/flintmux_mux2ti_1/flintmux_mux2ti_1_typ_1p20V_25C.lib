@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 29.0304;
-    cell_leakage_power : 275.4;
+    area : 18.144;
+    cell_leakage_power : 187.1;
     leakage_power () {
-      value : 288.8;
+      value : 202.6;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 280.4;
+      value : 195.1;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 282.3;
+      value : 196.1;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 278.2;
+      value : 187.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 287.2;
+      value : 195.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 273.9;
+      value : 188.6;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 260.4;
+      value : 169;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 252;
+      value : 161.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1177, 0.1378, 0.1951, 0.3333, 0.6416", \
-            "0.147, 0.1671, 0.2246, 0.3633, 0.6712", \
-            "0.2287, 0.2502, 0.3087, 0.4476, 0.7556", \
-            "0.3918, 0.4233, 0.4925, 0.6329, 0.9414", \
-            "0.5099, 0.5497, 0.6347, 0.7807, 1.088" \
+            "0.1098, 0.1266, 0.1741, 0.2863, 0.5341", \
+            "0.139, 0.1558, 0.2031, 0.3157, 0.5644", \
+            "0.2184, 0.2366, 0.2852, 0.3979, 0.6468", \
+            "0.3745, 0.4016, 0.4611, 0.5756, 0.8244", \
+            "0.4878, 0.5216, 0.5961, 0.7176, 0.9655" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03481, 0.05232, 0.1206, 0.3149, 0.7596", \
-            "0.03511, 0.05282, 0.1208, 0.3149, 0.7595", \
-            "0.04398, 0.05937, 0.1242, 0.3154, 0.7597", \
-            "0.07784, 0.09418, 0.1466, 0.3232, 0.7624", \
-            "0.1066, 0.1266, 0.1788, 0.3368, 0.7654" \
+            "0.03285, 0.04681, 0.1014, 0.2574, 0.6166", \
+            "0.03295, 0.04692, 0.1016, 0.2576, 0.6167", \
+            "0.04328, 0.05513, 0.1055, 0.2583, 0.6166", \
+            "0.07868, 0.09208, 0.1318, 0.2678, 0.6204", \
+            "0.1091, 0.125, 0.1666, 0.2859, 0.6246" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1527, 0.1738, 0.2266, 0.3373, 0.5708", \
-            "0.1781, 0.1991, 0.2519, 0.3629, 0.596", \
-            "0.2593, 0.2814, 0.3349, 0.4464, 0.6795", \
-            "0.4277, 0.458, 0.5237, 0.6423, 0.8785", \
-            "0.5503, 0.5875, 0.6669, 0.7967, 1.035" \
+            "0.1442, 0.1624, 0.2085, 0.3047, 0.5037", \
+            "0.1695, 0.1877, 0.2337, 0.3301, 0.5298", \
+            "0.2495, 0.2686, 0.3157, 0.4121, 0.6123", \
+            "0.4122, 0.4385, 0.4965, 0.5997, 0.8029", \
+            "0.5314, 0.5634, 0.6339, 0.7485, 0.954" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03943, 0.05495, 0.1039, 0.2345, 0.5417", \
-            "0.03972, 0.05517, 0.1048, 0.2346, 0.5419", \
-            "0.04616, 0.06042, 0.107, 0.2361, 0.5418", \
-            "0.07861, 0.09392, 0.1355, 0.2518, 0.55", \
-            "0.1064, 0.1243, 0.1676, 0.2718, 0.5563" \
+            "0.03814, 0.05155, 0.0934, 0.2045, 0.4661", \
+            "0.03838, 0.0515, 0.0937, 0.2045, 0.4661", \
+            "0.04586, 0.05791, 0.09719, 0.2061, 0.4664", \
+            "0.07976, 0.09252, 0.127, 0.2236, 0.4754", \
+            "0.1088, 0.1234, 0.1601, 0.2464, 0.4834" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1187, 0.1388, 0.1962, 0.3343, 0.6426", \
-            "0.1478, 0.1679, 0.2254, 0.3641, 0.672", \
-            "0.2291, 0.2507, 0.3093, 0.4482, 0.7562", \
-            "0.3922, 0.4237, 0.4929, 0.6334, 0.9419", \
-            "0.5103, 0.5501, 0.6352, 0.7811, 1.089" \
+            "0.1096, 0.1263, 0.1737, 0.286, 0.5338", \
+            "0.1387, 0.1554, 0.2027, 0.3153, 0.564", \
+            "0.2183, 0.2365, 0.285, 0.3977, 0.6466", \
+            "0.3744, 0.4015, 0.461, 0.5755, 0.8242", \
+            "0.4878, 0.5215, 0.596, 0.7175, 0.9654" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03494, 0.05238, 0.1207, 0.3149, 0.7596", \
-            "0.03526, 0.05293, 0.1209, 0.3149, 0.7595", \
-            "0.04406, 0.05943, 0.1242, 0.3154, 0.7597", \
-            "0.07784, 0.09416, 0.1467, 0.3232, 0.7625", \
-            "0.1066, 0.1267, 0.1788, 0.3368, 0.7655" \
+            "0.03278, 0.04675, 0.1014, 0.2574, 0.6166", \
+            "0.03289, 0.04687, 0.1016, 0.2576, 0.6166", \
+            "0.04327, 0.05514, 0.1055, 0.2583, 0.6166", \
+            "0.07869, 0.0921, 0.1318, 0.2678, 0.6204", \
+            "0.1091, 0.125, 0.1666, 0.2859, 0.6246" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1532, 0.1743, 0.2271, 0.3379, 0.5714", \
-            "0.1785, 0.1996, 0.2524, 0.3634, 0.5965", \
-            "0.2597, 0.2818, 0.3354, 0.4469, 0.6799", \
-            "0.4281, 0.4584, 0.524, 0.6427, 0.879", \
-            "0.5507, 0.5879, 0.6673, 0.7971, 1.035" \
+            "0.1441, 0.1624, 0.2086, 0.3046, 0.5035", \
+            "0.1696, 0.1878, 0.2339, 0.3301, 0.5298", \
+            "0.2496, 0.2687, 0.3158, 0.4122, 0.6124", \
+            "0.4124, 0.4386, 0.4966, 0.5998, 0.8029", \
+            "0.5316, 0.5635, 0.634, 0.7486, 0.954" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03951, 0.05501, 0.1039, 0.2345, 0.5417", \
-            "0.03981, 0.05519, 0.1049, 0.2347, 0.5419", \
-            "0.04622, 0.06045, 0.107, 0.2361, 0.5418", \
-            "0.07864, 0.09402, 0.1356, 0.2519, 0.5501", \
-            "0.1064, 0.1243, 0.1676, 0.2719, 0.5564" \
+            "0.0382, 0.05158, 0.09342, 0.2045, 0.4661", \
+            "0.03843, 0.05153, 0.09372, 0.2046, 0.4661", \
+            "0.04587, 0.05794, 0.09717, 0.2061, 0.4664", \
+            "0.07978, 0.09251, 0.127, 0.2234, 0.4754", \
+            "0.1088, 0.1234, 0.16, 0.2462, 0.4833" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1947, 0.2149, 0.2723, 0.4112, 0.7226", \
-            "0.2276, 0.248, 0.3063, 0.4464, 0.7541", \
-            "0.2998, 0.3201, 0.3786, 0.5192, 0.8269", \
-            "0.4364, 0.4567, 0.5147, 0.6546, 0.9624", \
-            "0.5374, 0.5578, 0.6159, 0.7558, 1.064" \
+            "0.1113, 0.1281, 0.1754, 0.2875, 0.535", \
+            "0.1399, 0.1566, 0.204, 0.3166, 0.5655", \
+            "0.2122, 0.2302, 0.2788, 0.3918, 0.6407", \
+            "0.3672, 0.3925, 0.4506, 0.566, 0.815", \
+            "0.4865, 0.518, 0.5887, 0.7103, 0.9593" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0321, 0.05031, 0.1197, 0.3148, 0.7595", \
-            "0.03213, 0.05067, 0.1199, 0.3152, 0.7596", \
-            "0.03236, 0.0504, 0.1203, 0.3149, 0.7597", \
-            "0.03252, 0.05083, 0.1201, 0.3155, 0.7599", \
-            "0.03282, 0.05113, 0.1209, 0.3161, 0.7606" \
+            "0.02961, 0.04433, 0.1002, 0.2574, 0.6166", \
+            "0.02971, 0.0444, 0.1004, 0.2577, 0.6167", \
+            "0.03482, 0.04888, 0.1027, 0.2582, 0.6168", \
+            "0.05885, 0.07335, 0.1197, 0.2648, 0.6195", \
+            "0.08114, 0.09833, 0.144, 0.2765, 0.6233" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1895, 0.2105, 0.263, 0.3724, 0.6043", \
-            "0.2219, 0.243, 0.2965, 0.4051, 0.6394", \
-            "0.3081, 0.3291, 0.3818, 0.4904, 0.7229", \
-            "0.5212, 0.5467, 0.6063, 0.7202, 0.9536", \
-            "0.6836, 0.7136, 0.7808, 0.9006, 1.135" \
+            "0.1452, 0.1639, 0.2098, 0.3045, 0.5028", \
+            "0.1704, 0.1886, 0.2348, 0.3299, 0.5294", \
+            "0.2364, 0.2556, 0.3031, 0.399, 0.5987", \
+            "0.3816, 0.4065, 0.4636, 0.566, 0.7678", \
+            "0.4928, 0.5229, 0.5905, 0.7014, 0.9057" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03633, 0.0514, 0.1006, 0.2325, 0.5417", \
-            "0.03654, 0.05157, 0.1014, 0.2328, 0.5415", \
-            "0.03672, 0.05171, 0.1012, 0.2328, 0.5417", \
-            "0.0501, 0.06541, 0.113, 0.2397, 0.5438", \
-            "0.06398, 0.08058, 0.1273, 0.2489, 0.5478" \
+            "0.03485, 0.0476, 0.0897, 0.2024, 0.4659", \
+            "0.03489, 0.04765, 0.08994, 0.2024, 0.4659", \
+            "0.03909, 0.05163, 0.09253, 0.2033, 0.4662", \
+            "0.06087, 0.07407, 0.1125, 0.2163, 0.4727", \
+            "0.08227, 0.09722, 0.1359, 0.2324, 0.4797" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1422, 0.1637, 0.2212, 0.3601, 0.6689", \
-            "0.1736, 0.1941, 0.2522, 0.3909, 0.6991", \
-            "0.2227, 0.2429, 0.301, 0.4413, 0.7493", \
-            "0.3135, 0.3336, 0.3907, 0.5311, 0.8393", \
-            "0.3797, 0.4006, 0.4585, 0.5983, 0.907" \
+            "0.1643, 0.1822, 0.2293, 0.3416, 0.5895", \
+            "0.1971, 0.214, 0.2616, 0.3747, 0.6232", \
+            "0.268, 0.2848, 0.3324, 0.4454, 0.6947", \
+            "0.3968, 0.4141, 0.4618, 0.5748, 0.8237", \
+            "0.4894, 0.5074, 0.5559, 0.669, 0.918" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03211, 0.05029, 0.1198, 0.3149, 0.7594", \
-            "0.03217, 0.05066, 0.1202, 0.3152, 0.7596", \
-            "0.03152, 0.05024, 0.1202, 0.3151, 0.7597", \
-            "0.03299, 0.05056, 0.12, 0.3161, 0.7598", \
-            "0.03512, 0.05278, 0.121, 0.3161, 0.7605" \
+            "0.02988, 0.04454, 0.1004, 0.2574, 0.6166", \
+            "0.02996, 0.04459, 0.1005, 0.2576, 0.6168", \
+            "0.03017, 0.04477, 0.1006, 0.2576, 0.6168", \
+            "0.03189, 0.04626, 0.1012, 0.2575, 0.6164", \
+            "0.03479, 0.04878, 0.1027, 0.2581, 0.6167" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.195, 0.2161, 0.2687, 0.3782, 0.6132", \
-            "0.2283, 0.2495, 0.3024, 0.4123, 0.6446", \
-            "0.3007, 0.3219, 0.375, 0.4854, 0.7177", \
-            "0.4494, 0.4707, 0.524, 0.6342, 0.8667", \
-            "0.5663, 0.5884, 0.6426, 0.7532, 0.9858" \
+            "0.1871, 0.2054, 0.2514, 0.346, 0.5453", \
+            "0.2201, 0.2383, 0.2845, 0.3791, 0.5776", \
+            "0.2876, 0.3059, 0.352, 0.4473, 0.6467", \
+            "0.4202, 0.4385, 0.4847, 0.5798, 0.7791", \
+            "0.5216, 0.5403, 0.5872, 0.6828, 0.8823" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0364, 0.05132, 0.1004, 0.2325, 0.5416", \
-            "0.0366, 0.05169, 0.101, 0.2329, 0.5416", \
-            "0.03669, 0.05158, 0.1013, 0.233, 0.5418", \
-            "0.03766, 0.05258, 0.1018, 0.2329, 0.5416", \
-            "0.04078, 0.05551, 0.1033, 0.2337, 0.5418" \
+            "0.03493, 0.04768, 0.08981, 0.2024, 0.4658", \
+            "0.03498, 0.04777, 0.09005, 0.2029, 0.4662", \
+            "0.03492, 0.04777, 0.09005, 0.2029, 0.4661", \
+            "0.03566, 0.04839, 0.09036, 0.2027, 0.4652", \
+            "0.03775, 0.05035, 0.09168, 0.2035, 0.4659" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1947, 0.2149, 0.2723, 0.4112, 0.7226", \
-            "0.2276, 0.248, 0.3063, 0.4464, 0.7541", \
-            "0.2998, 0.3201, 0.3786, 0.5192, 0.8269", \
-            "0.4364, 0.4567, 0.5147, 0.6546, 0.9624", \
-            "0.5374, 0.5578, 0.6159, 0.7558, 1.064" \
+            "0.1643, 0.1822, 0.2293, 0.3416, 0.5895", \
+            "0.1971, 0.214, 0.2616, 0.3747, 0.6232", \
+            "0.268, 0.2848, 0.3324, 0.4454, 0.6947", \
+            "0.3968, 0.4141, 0.4618, 0.5748, 0.8237", \
+            "0.4894, 0.518, 0.5887, 0.7103, 0.9593" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03211, 0.05031, 0.1198, 0.3149, 0.7595", \
-            "0.03217, 0.05067, 0.1202, 0.3152, 0.7596", \
-            "0.03236, 0.0504, 0.1203, 0.3151, 0.7597", \
-            "0.03299, 0.05083, 0.1201, 0.3161, 0.7599", \
-            "0.03512, 0.05278, 0.121, 0.3161, 0.7606" \
+            "0.02988, 0.04454, 0.1004, 0.2574, 0.6166", \
+            "0.02996, 0.04459, 0.1005, 0.2577, 0.6168", \
+            "0.03482, 0.04888, 0.1027, 0.2582, 0.6168", \
+            "0.05885, 0.07335, 0.1197, 0.2648, 0.6195", \
+            "0.08114, 0.09833, 0.144, 0.2765, 0.6233" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.195, 0.2161, 0.2687, 0.3782, 0.6132", \
-            "0.2283, 0.2495, 0.3024, 0.4123, 0.6446", \
-            "0.3081, 0.3291, 0.3818, 0.4904, 0.7229", \
-            "0.5212, 0.5467, 0.6063, 0.7202, 0.9536", \
-            "0.6836, 0.7136, 0.7808, 0.9006, 1.135" \
+            "0.1871, 0.2054, 0.2514, 0.346, 0.5453", \
+            "0.2201, 0.2383, 0.2845, 0.3791, 0.5776", \
+            "0.2876, 0.3059, 0.352, 0.4473, 0.6467", \
+            "0.4202, 0.4385, 0.4847, 0.5798, 0.7791", \
+            "0.5216, 0.5403, 0.5905, 0.7014, 0.9057" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0364, 0.0514, 0.1006, 0.2325, 0.5417", \
-            "0.0366, 0.05169, 0.1014, 0.2329, 0.5416", \
-            "0.03672, 0.05171, 0.1013, 0.233, 0.5418", \
-            "0.0501, 0.06541, 0.113, 0.2397, 0.5438", \
-            "0.06398, 0.08058, 0.1273, 0.2489, 0.5478" \
+            "0.03493, 0.04768, 0.08981, 0.2024, 0.4659", \
+            "0.03498, 0.04777, 0.09005, 0.2029, 0.4662", \
+            "0.03909, 0.05163, 0.09253, 0.2033, 0.4662", \
+            "0.06087, 0.07407, 0.1125, 0.2163, 0.4727", \
+            "0.08227, 0.09722, 0.1359, 0.2324, 0.4797" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006893, 0.007123, 0.007488, 0.007768, 0.007846", \
-            "0.006562, 0.006743, 0.007055, 0.007215, 0.007318", \
-            "0.006519, 0.006593, 0.006828, 0.007111, 0.007296", \
-            "0.008614, 0.008505, 0.008514, 0.008684, 0.00888", \
-            "0.01226, 0.01197, 0.01179, 0.01181, 0.01196" \
+            "0.006799, 0.007058, 0.00745, 0.007747, 0.007855", \
+            "0.006461, 0.006645, 0.006978, 0.007281, 0.007305", \
+            "0.006475, 0.006535, 0.006761, 0.007103, 0.007295", \
+            "0.008775, 0.008598, 0.00855, 0.008697, 0.008918", \
+            "0.01266, 0.01224, 0.01195, 0.01193, 0.01206" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01508, 0.01607, 0.01644, 0.01658, 0.01649", \
-            "0.01543, 0.01562, 0.01594, 0.01615, 0.01651", \
-            "0.01552, 0.0156, 0.01588, 0.01614, 0.01632", \
-            "0.01781, 0.01764, 0.01765, 0.01786, 0.01806", \
-            "0.02149, 0.02113, 0.02092, 0.02099, 0.02115" \
+            "0.01502, 0.01576, 0.01614, 0.01644, 0.01652", \
+            "0.01513, 0.01529, 0.01573, 0.01599, 0.01603", \
+            "0.01528, 0.01533, 0.0156, 0.01594, 0.01611", \
+            "0.01776, 0.01752, 0.01746, 0.01766, 0.01789", \
+            "0.02169, 0.02119, 0.02084, 0.02086, 0.02103" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006925, 0.007135, 0.007485, 0.007787, 0.007862", \
-            "0.00658, 0.00676, 0.007067, 0.007222, 0.00732", \
-            "0.006531, 0.006601, 0.006833, 0.007106, 0.007285", \
-            "0.008615, 0.008504, 0.008511, 0.008678, 0.008869", \
-            "0.01225, 0.01197, 0.01178, 0.0118, 0.01194" \
+            "0.006488, 0.006727, 0.007117, 0.007416, 0.00749", \
+            "0.006142, 0.006318, 0.00665, 0.006941, 0.006971", \
+            "0.006148, 0.006207, 0.006429, 0.006761, 0.006958", \
+            "0.008441, 0.008264, 0.008214, 0.008357, 0.008572", \
+            "0.01232, 0.0119, 0.01161, 0.01158, 0.01171" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01508, 0.0161, 0.01645, 0.01662, 0.01664", \
-            "0.01545, 0.01565, 0.01597, 0.01618, 0.01648", \
-            "0.01555, 0.01562, 0.0159, 0.01615, 0.01635", \
-            "0.01783, 0.01767, 0.01768, 0.01788, 0.01809", \
-            "0.02152, 0.02116, 0.02095, 0.02101, 0.02118" \
+            "0.01531, 0.01611, 0.0165, 0.01679, 0.01671", \
+            "0.01546, 0.01565, 0.01606, 0.01634, 0.01639", \
+            "0.01563, 0.01568, 0.01594, 0.01629, 0.01646", \
+            "0.01812, 0.01788, 0.01782, 0.01801, 0.01825", \
+            "0.02205, 0.02155, 0.0212, 0.02121, 0.02139" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01467, 0.01505, 0.01577, 0.01574, 0.01585", \
-            "0.01391, 0.01405, 0.01431, 0.01434, 0.01445", \
-            "0.01422, 0.0144, 0.01472, 0.0152, 0.01529", \
-            "0.01961, 0.01979, 0.02015, 0.0204, 0.02052", \
-            "0.02852, 0.0287, 0.02903, 0.02934, 0.02945" \
+            "0.007225, 0.007491, 0.007895, 0.008194, 0.008153", \
+            "0.006355, 0.006545, 0.006817, 0.007158, 0.007073", \
+            "0.006336, 0.00643, 0.006697, 0.007044, 0.007245", \
+            "0.01028, 0.01019, 0.01023, 0.01043, 0.01063", \
+            "0.01747, 0.01721, 0.01705, 0.01712, 0.01728" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03887, 0.0405, 0.04147, 0.04074, 0.04751", \
-            "0.04031, 0.04047, 0.04088, 0.04051, 0.0398", \
-            "0.04218, 0.04232, 0.0426, 0.04294, 0.04313", \
-            "0.04963, 0.04967, 0.04989, 0.05018, 0.05045", \
-            "0.06056, 0.0605, 0.06065, 0.06096, 0.06108" \
+            "0.02814, 0.02879, 0.02923, 0.02938, 0.02956", \
+            "0.02765, 0.02785, 0.02825, 0.02847, 0.02829", \
+            "0.02785, 0.02792, 0.02827, 0.02865, 0.02897", \
+            "0.03201, 0.03192, 0.03198, 0.03225, 0.03254", \
+            "0.03935, 0.03901, 0.03886, 0.03901, 0.03924" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0305, 0.0314, 0.03221, 0.03208, 0.03667", \
-            "0.0305, 0.03105, 0.03124, 0.03113, 0.03064", \
-            "0.03154, 0.03172, 0.03211, 0.03238, 0.03252", \
-            "0.0379, 0.03806, 0.03837, 0.03873, 0.03892", \
-            "0.04729, 0.04743, 0.04771, 0.04804, 0.04823" \
+            "0.0226, 0.02372, 0.02422, 0.02435, 0.02418", \
+            "0.02271, 0.02325, 0.02333, 0.02363, 0.02318", \
+            "0.02289, 0.02313, 0.02351, 0.02381, 0.02408", \
+            "0.02532, 0.02542, 0.02577, 0.02607, 0.02628", \
+            "0.0293, 0.0294, 0.02965, 0.02996, 0.03014" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01833, 0.02016, 0.0205, 0.02101, 0.02089", \
-            "0.01904, 0.01923, 0.0193, 0.01946, 0.01957", \
-            "0.01929, 0.01947, 0.01992, 0.02061, 0.02072", \
-            "0.02456, 0.02468, 0.02501, 0.02525, 0.0254", \
-            "0.03301, 0.03309, 0.03336, 0.03371, 0.03387" \
+            "0.01264, 0.01413, 0.0145, 0.01481, 0.01494", \
+            "0.01305, 0.01332, 0.01367, 0.01396, 0.01412", \
+            "0.01301, 0.01318, 0.0136, 0.01393, 0.01415", \
+            "0.01523, 0.01537, 0.01573, 0.01605, 0.01622", \
+            "0.01915, 0.01924, 0.01956, 0.0199, 0.0201" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02258, 0.02322, 0.02399, 0.02391, 0.02626", \
-            "0.0222, 0.02255, 0.02278, 0.02274, 0.02254", \
-            "0.02288, 0.02306, 0.02342, 0.02379, 0.0239", \
-            "0.02875, 0.02892, 0.02926, 0.02957, 0.02972", \
-            "0.0379, 0.03806, 0.03837, 0.03869, 0.03884" \
+            "0.01491, 0.0156, 0.01606, 0.01627, 0.01617", \
+            "0.01453, 0.0149, 0.01507, 0.01539, 0.01513", \
+            "0.01461, 0.01478, 0.0151, 0.01543, 0.01566", \
+            "0.0178, 0.01781, 0.018, 0.01825, 0.01846", \
+            "0.02339, 0.0233, 0.02335, 0.02354, 0.02371" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0286, 0.03033, 0.03098, 0.03087, 0.0342", \
-            "0.02968, 0.02985, 0.03009, 0.02998, 0.02968", \
-            "0.03073, 0.03089, 0.03126, 0.03177, 0.03193", \
-            "0.03709, 0.03717, 0.03745, 0.03771, 0.03793", \
-            "0.04678, 0.04679, 0.04701, 0.04733, 0.04748" \
+            "0.02039, 0.02146, 0.02187, 0.0221, 0.02225", \
+            "0.02035, 0.02058, 0.02096, 0.02122, 0.0212", \
+            "0.02043, 0.02055, 0.02094, 0.02129, 0.02156", \
+            "0.02362, 0.02365, 0.02386, 0.02415, 0.02438", \
+            "0.02925, 0.02913, 0.02921, 0.02945, 0.02967" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00432;
-      rise_capacitance : 0.00432;
-      rise_capacitance_range (0.002584, 0.00432);
-      fall_capacitance : 0.00432;
-      fall_capacitance_range (0.002551, 0.00432);
+      capacitance : 0.00365;
+      rise_capacitance : 0.003647;
+      rise_capacitance_range (0.002769, 0.004501);
+      fall_capacitance : 0.003652;
+      fall_capacitance_range (0.002746, 0.004501);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001629");
+          values ("-0.001507");
         }
         fall_power (scalar) {
-          values ("0.001775");
+          values ("0.001675");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004351;
-      rise_capacitance : 0.004351;
-      rise_capacitance_range (0.002579, 0.004351);
-      fall_capacitance : 0.004351;
-      fall_capacitance_range (0.002545, 0.004351);
+      capacitance : 0.003651;
+      rise_capacitance : 0.003648;
+      rise_capacitance_range (0.002769, 0.004504);
+      fall_capacitance : 0.003654;
+      fall_capacitance_range (0.002745, 0.004504);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001912");
+          values ("-0.00216");
         }
         fall_power (scalar) {
-          values ("0.002052");
+          values ("0.002323");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01205;
-      rise_capacitance : 0.01205;
-      rise_capacitance_range (0.0117, 0.01205);
-      fall_capacitance : 0.01205;
-      fall_capacitance_range (0.0117, 0.01205);
+      capacitance : 0.01084;
+      rise_capacitance : 0.01086;
+      rise_capacitance_range (0.01027, 0.01174);
+      fall_capacitance : 0.01081;
+      fall_capacitance_range (0.0102, 0.01167);
       internal_power () {
         rise_power (scalar) {
-          values ("0.0045");
+          values ("-0.001936");
         }
         fall_power (scalar) {
-          values ("0.02133");
+          values ("0.0134");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 32.6592;
-    cell_leakage_power : 587.7;
+    area : 21.7728;
+    cell_leakage_power : 441.9;
     leakage_power () {
-      value : 775.5;
+      value : 638.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 638.6;
+      value : 503.9;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 724.1;
+      value : 587;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 432.5;
+      value : 278.1;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 571.2;
+      value : 414.3;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 587.2;
+      value : 452.5;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 554.6;
+      value : 397.7;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 417.6;
+      value : 263.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08908, 0.1047, 0.1445, 0.2336, 0.4293", \
-            "0.1169, 0.1325, 0.1724, 0.2619, 0.4571", \
-            "0.1844, 0.2022, 0.2442, 0.3345, 0.5297", \
-            "0.3107, 0.3352, 0.3896, 0.4838, 0.6788", \
-            "0.4038, 0.4326, 0.4995, 0.6048, 0.8021" \
+            "0.08682, 0.1002, 0.1341, 0.2071, 0.365", \
+            "0.1146, 0.1279, 0.1617, 0.235, 0.3929", \
+            "0.1816, 0.1969, 0.2328, 0.3068, 0.465", \
+            "0.3075, 0.3282, 0.3761, 0.4553, 0.613", \
+            "0.4007, 0.4246, 0.4834, 0.5748, 0.7353" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02586, 0.03808, 0.08124, 0.2031, 0.487", \
-            "0.02585, 0.03853, 0.08175, 0.2037, 0.4872", \
-            "0.03614, 0.0477, 0.08723, 0.2053, 0.4871", \
-            "0.06316, 0.0769, 0.1144, 0.2183, 0.4911", \
-            "0.08722, 0.1029, 0.146, 0.241, 0.5003" \
+            "0.02547, 0.03563, 0.07023, 0.1677, 0.3964", \
+            "0.02552, 0.03577, 0.07047, 0.1679, 0.3968", \
+            "0.03671, 0.04596, 0.07692, 0.1703, 0.3966", \
+            "0.06629, 0.07662, 0.1071, 0.186, 0.4023", \
+            "0.09247, 0.1038, 0.1397, 0.213, 0.4146" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.111, 0.1272, 0.1655, 0.2414, 0.3975", \
-            "0.1359, 0.152, 0.1903, 0.2667, 0.4225", \
-            "0.2043, 0.2219, 0.2623, 0.3394, 0.4956", \
-            "0.3341, 0.3573, 0.4085, 0.493, 0.6517", \
-            "0.432, 0.459, 0.5208, 0.6174, 0.7818" \
+            "0.1102, 0.1244, 0.1587, 0.2255, 0.3603", \
+            "0.135, 0.1492, 0.1835, 0.2503, 0.3851", \
+            "0.2038, 0.2191, 0.2552, 0.3227, 0.458", \
+            "0.3351, 0.3549, 0.4008, 0.4755, 0.6133", \
+            "0.4348, 0.4575, 0.5125, 0.599, 0.743" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02923, 0.0408, 0.07499, 0.1637, 0.3721", \
-            "0.0294, 0.04087, 0.07559, 0.1648, 0.3721", \
-            "0.03815, 0.04884, 0.08155, 0.1667, 0.3726", \
-            "0.06546, 0.07752, 0.1092, 0.1853, 0.381", \
-            "0.08994, 0.1035, 0.139, 0.21, 0.3937" \
+            "0.02972, 0.03969, 0.06928, 0.1448, 0.3223", \
+            "0.02981, 0.03971, 0.06961, 0.1453, 0.3227", \
+            "0.03916, 0.0481, 0.07584, 0.148, 0.3234", \
+            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326", \
+            "0.09465, 0.105, 0.1355, 0.1954, 0.3482" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08961, 0.1052, 0.1451, 0.2341, 0.4299", \
-            "0.1173, 0.1329, 0.1729, 0.2623, 0.4576", \
-            "0.1847, 0.2025, 0.2445, 0.3348, 0.53", \
-            "0.3109, 0.3354, 0.3898, 0.484, 0.6791", \
-            "0.404, 0.4328, 0.4998, 0.6051, 0.8024" \
+            "0.08669, 0.1001, 0.1339, 0.2069, 0.3648", \
+            "0.1145, 0.1278, 0.1615, 0.2348, 0.3927", \
+            "0.1816, 0.1969, 0.2328, 0.3067, 0.4649", \
+            "0.3074, 0.3281, 0.376, 0.4552, 0.6129", \
+            "0.4007, 0.4246, 0.4833, 0.5748, 0.7352" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02593, 0.03817, 0.08127, 0.2031, 0.487", \
-            "0.02596, 0.03861, 0.08176, 0.2037, 0.4872", \
-            "0.03613, 0.04768, 0.0873, 0.2053, 0.4871", \
-            "0.06319, 0.07692, 0.1144, 0.2183, 0.4912", \
-            "0.0872, 0.1029, 0.1461, 0.241, 0.5003" \
+            "0.02543, 0.03559, 0.0702, 0.1677, 0.3964", \
+            "0.0255, 0.03574, 0.07045, 0.1679, 0.3968", \
+            "0.03671, 0.04596, 0.07693, 0.1703, 0.3966", \
+            "0.0663, 0.07664, 0.1071, 0.186, 0.4023", \
+            "0.09253, 0.1038, 0.1397, 0.213, 0.4146" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1113, 0.1275, 0.1659, 0.2417, 0.3978", \
-            "0.1361, 0.1523, 0.1906, 0.267, 0.4228", \
-            "0.2045, 0.2221, 0.2626, 0.3397, 0.4959", \
-            "0.3343, 0.3575, 0.4087, 0.4933, 0.652", \
-            "0.4322, 0.4592, 0.521, 0.6177, 0.7821" \
+            "0.1102, 0.1244, 0.1588, 0.2254, 0.3602", \
+            "0.1351, 0.1493, 0.1836, 0.2503, 0.3851", \
+            "0.2039, 0.2192, 0.2553, 0.3228, 0.458", \
+            "0.3352, 0.355, 0.4009, 0.4755, 0.6134", \
+            "0.4349, 0.4576, 0.5125, 0.599, 0.7431" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0293, 0.04084, 0.07501, 0.1637, 0.3721", \
-            "0.02945, 0.04091, 0.07569, 0.1648, 0.3721", \
-            "0.03818, 0.04892, 0.08143, 0.1667, 0.3726", \
-            "0.06551, 0.07745, 0.109, 0.1853, 0.381", \
-            "0.08995, 0.1035, 0.1392, 0.21, 0.3938" \
+            "0.02975, 0.03973, 0.0693, 0.1448, 0.3223", \
+            "0.02984, 0.03972, 0.06962, 0.1453, 0.3227", \
+            "0.03916, 0.04812, 0.07575, 0.148, 0.3234", \
+            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326", \
+            "0.09467, 0.105, 0.1355, 0.1954, 0.3482" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.139, 0.1547, 0.1947, 0.2846, 0.4825", \
-            "0.1684, 0.1842, 0.2246, 0.3134, 0.5103", \
-            "0.2173, 0.233, 0.2736, 0.365, 0.5611", \
-            "0.3081, 0.3239, 0.3645, 0.4557, 0.6523", \
-            "0.3762, 0.3923, 0.4334, 0.5259, 0.7243" \
+            "0.08766, 0.101, 0.1348, 0.208, 0.3658", \
+            "0.1123, 0.1257, 0.1595, 0.2327, 0.391", \
+            "0.1691, 0.184, 0.2199, 0.294, 0.4526", \
+            "0.2868, 0.3064, 0.352, 0.4314, 0.5902", \
+            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02414, 0.03668, 0.08013, 0.2029, 0.487", \
-            "0.02429, 0.03696, 0.08042, 0.2035, 0.487", \
-            "0.02428, 0.03686, 0.08046, 0.2032, 0.4872", \
-            "0.02466, 0.03737, 0.08124, 0.2042, 0.4877", \
-            "0.02514, 0.03793, 0.0827, 0.2069, 0.4908" \
+            "0.02363, 0.03387, 0.069, 0.1673, 0.3964", \
+            "0.02366, 0.03401, 0.0692, 0.1675, 0.3968", \
+            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967", \
+            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012", \
+            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1308, 0.147, 0.1851, 0.2602, 0.4194", \
-            "0.1605, 0.1766, 0.2147, 0.2889, 0.444", \
-            "0.2313, 0.2479, 0.287, 0.3641, 0.518", \
-            "0.3812, 0.4013, 0.447, 0.5282, 0.6857", \
-            "0.4825, 0.5052, 0.5568, 0.6436, 0.801" \
+            "0.111, 0.1254, 0.1596, 0.2258, 0.3603", \
+            "0.1324, 0.1466, 0.181, 0.2475, 0.382", \
+            "0.1856, 0.2009, 0.2371, 0.305, 0.4397", \
+            "0.2982, 0.3171, 0.3614, 0.4362, 0.5735", \
+            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02767, 0.03879, 0.07287, 0.162, 0.3718", \
-            "0.02777, 0.03897, 0.07354, 0.1631, 0.3718", \
-            "0.03002, 0.04113, 0.07477, 0.1627, 0.3719", \
-            "0.04331, 0.05514, 0.08832, 0.1726, 0.3758", \
-            "0.05481, 0.06737, 0.1013, 0.1825, 0.3802" \
+            "0.02807, 0.03761, 0.06696, 0.1431, 0.3217", \
+            "0.02809, 0.03768, 0.06713, 0.1434, 0.3222", \
+            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225", \
+            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308", \
+            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1049, 0.1209, 0.1608, 0.2503, 0.4465", \
-            "0.1281, 0.144, 0.184, 0.2759, 0.4707", \
-            "0.1595, 0.1752, 0.2157, 0.3065, 0.5027", \
-            "0.2188, 0.2346, 0.2748, 0.3658, 0.5617", \
-            "0.2607, 0.2773, 0.3185, 0.4096, 0.6059" \
+            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994", \
+            "0.1497, 0.1631, 0.197, 0.2705, 0.4286", \
+            "0.1956, 0.2091, 0.243, 0.3164, 0.4757", \
+            "0.2772, 0.291, 0.3252, 0.3988, 0.5575", \
+            "0.3346, 0.349, 0.3842, 0.4579, 0.6167" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02424, 0.03663, 0.08022, 0.2029, 0.487", \
-            "0.02434, 0.03679, 0.08061, 0.2029, 0.4869", \
-            "0.02392, 0.03671, 0.08091, 0.2032, 0.4872", \
-            "0.02522, 0.03755, 0.08161, 0.2039, 0.4874", \
-            "0.02743, 0.04, 0.08312, 0.2054, 0.4879" \
+            "0.02372, 0.034, 0.06909, 0.1674, 0.3964", \
+            "0.02379, 0.03407, 0.06924, 0.1676, 0.3966", \
+            "0.02399, 0.03427, 0.06924, 0.1674, 0.3967", \
+            "0.02559, 0.03576, 0.07028, 0.1679, 0.3965", \
+            "0.0282, 0.03833, 0.07207, 0.1686, 0.3969" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.14, 0.1561, 0.1945, 0.2703, 0.4264", \
-            "0.1693, 0.1855, 0.2241, 0.2996, 0.4552", \
-            "0.2199, 0.2361, 0.2747, 0.3509, 0.5068", \
-            "0.3212, 0.3376, 0.3764, 0.4527, 0.6081", \
-            "0.3994, 0.4165, 0.4563, 0.533, 0.6887" \
+            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882", \
+            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173", \
+            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636", \
+            "0.3023, 0.3166, 0.3511, 0.4178, 0.5523", \
+            "0.371, 0.3858, 0.421, 0.4881, 0.6228" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02773, 0.03879, 0.07278, 0.162, 0.3715", \
-            "0.02778, 0.03902, 0.07346, 0.1626, 0.3717", \
-            "0.02792, 0.03913, 0.07357, 0.1629, 0.3718", \
-            "0.02927, 0.04039, 0.07443, 0.1636, 0.3719", \
-            "0.03257, 0.04353, 0.07674, 0.1638, 0.3722" \
+            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217", \
+            "0.02815, 0.03775, 0.06723, 0.1432, 0.3221", \
+            "0.02811, 0.03762, 0.06707, 0.1433, 0.3221", \
+            "0.02904, 0.03851, 0.06783, 0.1436, 0.3216", \
+            "0.03129, 0.04065, 0.06949, 0.1446, 0.3223" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.139, 0.1547, 0.1947, 0.2846, 0.4825", \
-            "0.1684, 0.1842, 0.2246, 0.3134, 0.5103", \
-            "0.2173, 0.233, 0.2736, 0.365, 0.5611", \
-            "0.3081, 0.3239, 0.3645, 0.4557, 0.6523", \
-            "0.3762, 0.3923, 0.4334, 0.5259, 0.7243" \
+            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994", \
+            "0.1497, 0.1631, 0.197, 0.2705, 0.4286", \
+            "0.1956, 0.2091, 0.243, 0.3164, 0.4757", \
+            "0.2868, 0.3064, 0.352, 0.4314, 0.5902", \
+            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02424, 0.03668, 0.08022, 0.2029, 0.487", \
-            "0.02434, 0.03696, 0.08061, 0.2035, 0.487", \
-            "0.02428, 0.03686, 0.08091, 0.2032, 0.4872", \
-            "0.02522, 0.03755, 0.08161, 0.2042, 0.4877", \
-            "0.02743, 0.04, 0.08312, 0.2069, 0.4908" \
+            "0.02372, 0.034, 0.06909, 0.1674, 0.3964", \
+            "0.02379, 0.03407, 0.06924, 0.1676, 0.3968", \
+            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967", \
+            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012", \
+            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.14, 0.1561, 0.1945, 0.2703, 0.4264", \
-            "0.1693, 0.1855, 0.2241, 0.2996, 0.4552", \
-            "0.2313, 0.2479, 0.287, 0.3641, 0.518", \
-            "0.3812, 0.4013, 0.447, 0.5282, 0.6857", \
-            "0.4825, 0.5052, 0.5568, 0.6436, 0.801" \
+            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882", \
+            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173", \
+            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636", \
+            "0.3023, 0.3171, 0.3614, 0.4362, 0.5735", \
+            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02773, 0.03879, 0.07287, 0.162, 0.3718", \
-            "0.02778, 0.03902, 0.07354, 0.1631, 0.3718", \
-            "0.03002, 0.04113, 0.07477, 0.1629, 0.3719", \
-            "0.04331, 0.05514, 0.08832, 0.1726, 0.3758", \
-            "0.05481, 0.06737, 0.1013, 0.1825, 0.3802" \
+            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217", \
+            "0.02815, 0.03775, 0.06723, 0.1434, 0.3222", \
+            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225", \
+            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308", \
+            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01303, 0.01315, 0.01373, 0.0143, 0.01452", \
-            "0.01268, 0.01272, 0.01332, 0.01357, 0.01379", \
-            "0.01423, 0.01377, 0.01371, 0.0141, 0.01454", \
-            "0.02378, 0.02206, 0.02072, 0.02026, 0.02032", \
-            "0.03742, 0.03476, 0.03206, 0.03076, 0.0303" \
+            "0.01404, 0.0141, 0.0147, 0.01524, 0.0156", \
+            "0.01372, 0.01366, 0.01406, 0.01468, 0.01487", \
+            "0.01571, 0.01498, 0.01475, 0.01505, 0.0156", \
+            "0.0266, 0.02432, 0.02229, 0.02153, 0.02149", \
+            "0.04153, 0.03827, 0.03433, 0.03242, 0.03167" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02425, 0.02445, 0.02496, 0.0254, 0.02533", \
-            "0.02412, 0.02397, 0.02434, 0.02481, 0.02512", \
-            "0.02599, 0.02527, 0.02517, 0.02562, 0.0259", \
-            "0.03609, 0.03404, 0.03241, 0.03204, 0.03216", \
-            "0.04979, 0.04694, 0.04372, 0.0425, 0.04219" \
+            "0.02507, 0.02502, 0.02544, 0.02606, 0.02629", \
+            "0.02492, 0.02455, 0.02494, 0.02555, 0.02581", \
+            "0.02716, 0.02611, 0.02578, 0.02615, 0.02659", \
+            "0.03853, 0.03596, 0.03349, 0.03282, 0.03289", \
+            "0.05343, 0.05002, 0.04547, 0.04359, 0.04305" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01305, 0.01316, 0.01373, 0.01431, 0.01454", \
-            "0.01269, 0.01272, 0.01332, 0.01356, 0.01377", \
-            "0.01423, 0.01377, 0.0137, 0.01408, 0.01452", \
-            "0.02376, 0.02204, 0.0207, 0.02024, 0.0203", \
-            "0.0374, 0.03474, 0.03204, 0.03073, 0.03027" \
+            "0.01364, 0.01368, 0.01427, 0.01483, 0.01519", \
+            "0.01331, 0.01326, 0.01365, 0.01426, 0.01446", \
+            "0.01529, 0.01457, 0.01433, 0.01463, 0.01517", \
+            "0.02618, 0.0239, 0.02187, 0.0211, 0.02106", \
+            "0.04111, 0.03784, 0.0339, 0.03199, 0.03124" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0243, 0.02449, 0.02501, 0.02551, 0.02541", \
-            "0.02415, 0.02401, 0.0244, 0.02487, 0.02522", \
-            "0.02603, 0.02531, 0.02521, 0.02567, 0.02594", \
-            "0.03612, 0.03409, 0.03245, 0.03209, 0.03221", \
-            "0.04984, 0.04698, 0.04377, 0.04254, 0.04223" \
+            "0.02548, 0.02545, 0.0259, 0.02648, 0.02695", \
+            "0.02535, 0.02496, 0.02537, 0.02598, 0.02627", \
+            "0.02759, 0.02654, 0.02621, 0.02659, 0.02706", \
+            "0.03898, 0.0364, 0.03393, 0.03326, 0.03333", \
+            "0.05385, 0.05046, 0.04591, 0.04403, 0.0435" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02224, 0.02243, 0.02259, 0.02343, 0.02379", \
-            "0.02172, 0.02185, 0.02262, 0.02299, 0.0234", \
-            "0.02484, 0.0249, 0.02547, 0.0266, 0.02622", \
-            "0.04404, 0.04409, 0.04461, 0.04539, 0.04544", \
-            "0.0735, 0.07355, 0.07411, 0.07475, 0.07492" \
+            "0.01413, 0.01423, 0.01478, 0.01539, 0.01565", \
+            "0.01338, 0.01334, 0.01386, 0.01444, 0.0144", \
+            "0.01591, 0.01543, 0.01542, 0.01584, 0.0164", \
+            "0.03364, 0.03185, 0.03047, 0.03008, 0.03017", \
+            "0.05968, 0.05689, 0.05401, 0.05274, 0.05239" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05347, 0.05375, 0.05332, 0.05475, 0.053", \
-            "0.05509, 0.0551, 0.05534, 0.05553, 0.05553", \
-            "0.06122, 0.0609, 0.0612, 0.06178, 0.06199", \
-            "0.08726, 0.08614, 0.08582, 0.08609, 0.0865", \
-            "0.1223, 0.1206, 0.1196, 0.1197, 0.1197" \
+            "0.04102, 0.0409, 0.0414, 0.04185, 0.04295", \
+            "0.04048, 0.0401, 0.04061, 0.04128, 0.04163", \
+            "0.04343, 0.04261, 0.04251, 0.0431, 0.04344", \
+            "0.06168, 0.0596, 0.05799, 0.05776, 0.05801", \
+            "0.08775, 0.08478, 0.08154, 0.08041, 0.08027" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04241, 0.04338, 0.04374, 0.04449, 0.04354", \
-            "0.04314, 0.04319, 0.04343, 0.04412, 0.04631", \
-            "0.04731, 0.04732, 0.04796, 0.04875, 0.04914", \
-            "0.0679, 0.06793, 0.06836, 0.06878, 0.06934", \
-            "0.09659, 0.09645, 0.09676, 0.09731, 0.09763" \
+            "0.03413, 0.03455, 0.03444, 0.03557, 0.03822", \
+            "0.03408, 0.03404, 0.03462, 0.03523, 0.0371", \
+            "0.03556, 0.03546, 0.036, 0.03663, 0.03701", \
+            "0.04445, 0.04428, 0.04458, 0.04516, 0.04543", \
+            "0.05764, 0.05728, 0.05738, 0.05787, 0.05837" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02857, 0.02893, 0.02942, 0.03023, 0.03031", \
-            "0.02835, 0.02823, 0.02872, 0.02936, 0.02963", \
-            "0.03151, 0.03136, 0.03194, 0.03326, 0.03214", \
-            "0.04997, 0.04966, 0.04996, 0.05058, 0.05062", \
-            "0.07685, 0.07631, 0.07637, 0.07702, 0.07709" \
+            "0.02222, 0.02244, 0.02271, 0.02356, 0.0239", \
+            "0.02202, 0.02169, 0.02214, 0.02269, 0.02296", \
+            "0.02315, 0.0228, 0.02326, 0.0239, 0.02414", \
+            "0.03166, 0.03119, 0.03148, 0.0321, 0.03251", \
+            "0.04468, 0.04404, 0.04412, 0.04468, 0.04511" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03232, 0.0329, 0.03316, 0.03396, 0.03366", \
-            "0.03243, 0.03252, 0.03303, 0.03356, 0.03486", \
-            "0.03608, 0.03611, 0.03671, 0.03768, 0.03768", \
-            "0.05597, 0.05601, 0.05649, 0.05708, 0.05739", \
-            "0.08504, 0.085, 0.08543, 0.08603, 0.08627" \
+            "0.02413, 0.02439, 0.02461, 0.02548, 0.02693", \
+            "0.02373, 0.02369, 0.02424, 0.02484, 0.02575", \
+            "0.02574, 0.02545, 0.02571, 0.02623, 0.0267", \
+            "0.03905, 0.03806, 0.03752, 0.03762, 0.0378", \
+            "0.05866, 0.05708, 0.0557, 0.0553, 0.05538" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04102, 0.04134, 0.04137, 0.04249, 0.04166", \
-            "0.04172, 0.04166, 0.04203, 0.04244, 0.04258", \
-            "0.04636, 0.04613, 0.04657, 0.04752, 0.04706", \
-            "0.06862, 0.0679, 0.06789, 0.06834, 0.06856", \
-            "0.09957, 0.09844, 0.09796, 0.09836, 0.09842" \
+            "0.03162, 0.03167, 0.03206, 0.03271, 0.03343", \
+            "0.03125, 0.03089, 0.03138, 0.03198, 0.03229", \
+            "0.03329, 0.03271, 0.03288, 0.0335, 0.03379", \
+            "0.04667, 0.0454, 0.04474, 0.04493, 0.04526", \
+            "0.06622, 0.06441, 0.06283, 0.06255, 0.06269" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004491;
-      rise_capacitance : 0.004491;
-      rise_capacitance_range (0.002671, 0.004491);
-      fall_capacitance : 0.004492;
-      fall_capacitance_range (0.002639, 0.004492);
+      capacitance : 0.00378;
+      rise_capacitance : 0.003775;
+      rise_capacitance_range (0.002856, 0.004672);
+      fall_capacitance : 0.003784;
+      fall_capacitance_range (0.002834, 0.004673);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002037");
+          values ("-0.00189");
         }
         fall_power (scalar) {
-          values ("0.002235");
+          values ("0.002114");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004522;
-      rise_capacitance : 0.004522;
-      rise_capacitance_range (0.002665, 0.004522);
-      fall_capacitance : 0.004523;
-      fall_capacitance_range (0.002634, 0.004523);
+      capacitance : 0.003781;
+      rise_capacitance : 0.003777;
+      rise_capacitance_range (0.002855, 0.004676);
+      fall_capacitance : 0.003786;
+      fall_capacitance_range (0.002834, 0.004676);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00238");
+          values ("-0.002682");
         }
         fall_power (scalar) {
-          values ("0.002572");
+          values ("0.0029");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0125;
-      rise_capacitance : 0.0125;
-      rise_capacitance_range (0.01213, 0.0125);
-      fall_capacitance : 0.0125;
-      fall_capacitance_range (0.01214, 0.0125);
+      capacitance : 0.01118;
+      rise_capacitance : 0.0112;
+      rise_capacitance_range (0.01061, 0.0121);
+      fall_capacitance : 0.01115;
+      fall_capacitance_range (0.01054, 0.01204);
       internal_power () {
         rise_power (scalar) {
-          values ("0.005584");
+          values ("-0.002522");
         }
         fall_power (scalar) {
-          values ("0.02693");
+          values ("0.01676");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 32.6592;
-    cell_leakage_power : 1683;
+    area : 21.7728;
+    cell_leakage_power : 1308;
     leakage_power () {
-      value : 1515;
+      value : 1208;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1781;
+      value : 1475;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1577;
+      value : 1270;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1973;
+      value : 1530;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1707;
+      value : 1263;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1844;
+      value : 1537;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1400;
+      value : 956.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1667;
+      value : 1223;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2112, 0.2476, 0.3419, 0.5602, 1.042", \
-            "0.2411, 0.2777, 0.3719, 0.59, 1.072", \
-            "0.3353, 0.3718, 0.466, 0.6841, 1.166", \
-            "0.6016, 0.6513, 0.7573, 0.9774, 1.459", \
-            "0.8054, 0.8692, 0.9963, 1.221, 1.702" \
+            "0.2032, 0.2345, 0.3139, 0.4915, 0.8817", \
+            "0.233, 0.2644, 0.3438, 0.5216, 0.9114", \
+            "0.3269, 0.3581, 0.4373, 0.6154, 1.006", \
+            "0.5887, 0.632, 0.7236, 0.904, 1.294", \
+            "0.7893, 0.8443, 0.957, 1.144, 1.532" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06086, 0.08869, 0.1918, 0.4881, 1.174", \
-            "0.06143, 0.08936, 0.1929, 0.4881, 1.174", \
-            "0.06258, 0.0902, 0.1931, 0.4882, 1.174", \
-            "0.1091, 0.1334, 0.2178, 0.4959, 1.175", \
-            "0.1539, 0.1834, 0.2589, 0.5116, 1.181" \
+            "0.05996, 0.08244, 0.1647, 0.4019, 0.9558", \
+            "0.06011, 0.08268, 0.165, 0.4023, 0.9557", \
+            "0.06161, 0.08381, 0.1656, 0.4024, 0.9557", \
+            "0.1119, 0.132, 0.1952, 0.4132, 0.9579", \
+            "0.1599, 0.1841, 0.2424, 0.4342, 0.9649" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2725, 0.3123, 0.4058, 0.596, 0.988", \
-            "0.2985, 0.3385, 0.4317, 0.6216, 1.013", \
-            "0.3864, 0.4264, 0.5198, 0.7101, 1.102", \
-            "0.6615, 0.711, 0.8155, 1.011, 1.404", \
-            "0.8685, 0.9296, 1.053, 1.259, 1.655" \
+            "0.2657, 0.3008, 0.3835, 0.5487, 0.8852", \
+            "0.2917, 0.3268, 0.4095, 0.5744, 0.9106", \
+            "0.3797, 0.4147, 0.4973, 0.6631, 0.9993", \
+            "0.6529, 0.6962, 0.7892, 0.9598, 1.298", \
+            "0.8588, 0.9118, 1.022, 1.204, 1.545" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07263, 0.09993, 0.181, 0.3965, 0.9059", \
-            "0.0731, 0.09992, 0.1817, 0.3967, 0.9058", \
-            "0.07349, 0.1, 0.1828, 0.3965, 0.9059", \
-            "0.1155, 0.1392, 0.2091, 0.4106, 0.9095", \
-            "0.161, 0.1879, 0.253, 0.435, 0.9225" \
+            "0.07322, 0.09699, 0.1662, 0.3489, 0.7804", \
+            "0.07355, 0.09648, 0.1667, 0.3492, 0.7804", \
+            "0.07401, 0.09706, 0.167, 0.3495, 0.7804", \
+            "0.1194, 0.1392, 0.197, 0.3661, 0.7857", \
+            "0.168, 0.1899, 0.2443, 0.3941, 0.7999" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2128, 0.2493, 0.3437, 0.5619, 1.044", \
-            "0.2425, 0.2792, 0.3735, 0.5916, 1.073", \
-            "0.3363, 0.3728, 0.4671, 0.6853, 1.168", \
-            "0.6023, 0.6521, 0.7581, 0.9782, 1.46", \
-            "0.8061, 0.8699, 0.9971, 1.222, 1.703" \
+            "0.2028, 0.234, 0.3133, 0.4909, 0.8811", \
+            "0.2324, 0.2637, 0.343, 0.5207, 0.9106", \
+            "0.3266, 0.3577, 0.4368, 0.6148, 1.005", \
+            "0.5885, 0.6318, 0.7234, 0.9038, 1.293", \
+            "0.7891, 0.8441, 0.9568, 1.144, 1.532" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06106, 0.08889, 0.1919, 0.4881, 1.174", \
-            "0.06163, 0.08953, 0.1929, 0.4881, 1.174", \
-            "0.06272, 0.09031, 0.1932, 0.4882, 1.174", \
-            "0.1091, 0.1334, 0.2178, 0.4959, 1.175", \
-            "0.1541, 0.1834, 0.2589, 0.5117, 1.181" \
+            "0.05985, 0.08234, 0.1646, 0.4019, 0.9557", \
+            "0.06002, 0.08237, 0.1649, 0.4023, 0.9557", \
+            "0.06156, 0.08373, 0.1655, 0.4024, 0.9557", \
+            "0.1119, 0.132, 0.1952, 0.4132, 0.9579", \
+            "0.1599, 0.1841, 0.2424, 0.4342, 0.9649" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2733, 0.3132, 0.4067, 0.5971, 0.989", \
-            "0.2994, 0.3394, 0.4326, 0.6226, 1.014", \
-            "0.3871, 0.4271, 0.5206, 0.7109, 1.103", \
-            "0.6621, 0.7116, 0.8162, 1.012, 1.405", \
-            "0.8691, 0.9303, 1.054, 1.26, 1.656" \
+            "0.2656, 0.3007, 0.3835, 0.5484, 0.8848", \
+            "0.2919, 0.327, 0.4098, 0.5744, 0.9106", \
+            "0.3798, 0.4149, 0.4975, 0.6631, 0.9994", \
+            "0.6531, 0.6964, 0.7894, 0.9599, 1.298", \
+            "0.859, 0.912, 1.023, 1.204, 1.545" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07278, 0.1, 0.181, 0.3965, 0.9059", \
-            "0.07331, 0.09998, 0.182, 0.3967, 0.9058", \
-            "0.07365, 0.1003, 0.1829, 0.3965, 0.9059", \
-            "0.1155, 0.1393, 0.209, 0.4107, 0.9096", \
-            "0.1611, 0.1878, 0.253, 0.435, 0.9227" \
+            "0.0733, 0.09704, 0.1662, 0.3489, 0.7804", \
+            "0.07362, 0.09654, 0.1667, 0.3492, 0.7804", \
+            "0.07407, 0.09712, 0.167, 0.3495, 0.7804", \
+            "0.1194, 0.1392, 0.197, 0.3661, 0.7856", \
+            "0.168, 0.1899, 0.2443, 0.3941, 0.7999" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3365, 0.3729, 0.4676, 0.6887, 1.17", \
-            "0.3698, 0.4068, 0.5026, 0.7207, 1.203", \
-            "0.4645, 0.5016, 0.5969, 0.8145, 1.296", \
-            "0.6701, 0.7071, 0.8026, 1.021, 1.504", \
-            "0.8249, 0.8619, 0.9574, 1.176, 1.658" \
+            "0.2048, 0.236, 0.3153, 0.4928, 0.8831", \
+            "0.2365, 0.2678, 0.3472, 0.5251, 0.9149", \
+            "0.326, 0.3573, 0.4365, 0.6147, 1.005", \
+            "0.5823, 0.6226, 0.7122, 0.8935, 1.283", \
+            "0.7932, 0.8437, 0.9499, 1.138, 1.527" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05614, 0.08484, 0.1897, 0.4881, 1.174", \
-            "0.05671, 0.0855, 0.1907, 0.488, 1.174", \
-            "0.05678, 0.08547, 0.1905, 0.4879, 1.174", \
-            "0.05694, 0.08569, 0.191, 0.4887, 1.175", \
-            "0.05707, 0.08579, 0.191, 0.4886, 1.175" \
+            "0.05465, 0.07782, 0.1622, 0.4017, 0.9557", \
+            "0.05474, 0.07805, 0.1626, 0.4018, 0.9556", \
+            "0.0554, 0.07841, 0.1625, 0.402, 0.9556", \
+            "0.08586, 0.1074, 0.1821, 0.4093, 0.9574", \
+            "0.1217, 0.1454, 0.2137, 0.4238, 0.9631" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3229, 0.3626, 0.4554, 0.643, 1.034", \
-            "0.356, 0.3959, 0.4893, 0.6759, 1.067", \
-            "0.456, 0.4961, 0.5886, 0.7755, 1.166", \
-            "0.7603, 0.8042, 0.903, 1.092, 1.483", \
-            "1.025, 1.076, 1.186, 1.382, 1.775" \
+            "0.2661, 0.302, 0.3843, 0.5465, 0.8819", \
+            "0.2954, 0.3306, 0.4137, 0.5766, 0.9117", \
+            "0.375, 0.4101, 0.4931, 0.6564, 0.9917", \
+            "0.6143, 0.656, 0.7486, 0.9181, 1.255", \
+            "0.8091, 0.8588, 0.9654, 1.144, 1.484" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06779, 0.09404, 0.1758, 0.3934, 0.9055", \
-            "0.06808, 0.0942, 0.1768, 0.3935, 0.9056", \
-            "0.06805, 0.09445, 0.1767, 0.3934, 0.9057", \
-            "0.08087, 0.1066, 0.1858, 0.3974, 0.9062", \
-            "0.1026, 0.1295, 0.2063, 0.4112, 0.9118" \
+            "0.06817, 0.09039, 0.1604, 0.3452, 0.7798", \
+            "0.06825, 0.0905, 0.1608, 0.3455, 0.7798", \
+            "0.06836, 0.09061, 0.1608, 0.3457, 0.7799", \
+            "0.09545, 0.1169, 0.182, 0.3581, 0.7841", \
+            "0.1298, 0.1523, 0.2143, 0.379, 0.7949" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2494, 0.2883, 0.3824, 0.6025, 1.085", \
-            "0.2853, 0.3223, 0.4166, 0.635, 1.117", \
-            "0.3573, 0.3944, 0.4904, 0.7088, 1.191", \
-            "0.493, 0.529, 0.6244, 0.8434, 1.326", \
-            "0.5951, 0.6317, 0.7259, 0.9454, 1.428" \
+            "0.2881, 0.3217, 0.4005, 0.5785, 0.9693", \
+            "0.3225, 0.354, 0.4338, 0.613, 1.003", \
+            "0.4175, 0.449, 0.5288, 0.7077, 1.098", \
+            "0.6157, 0.6474, 0.7271, 0.9056, 1.296", \
+            "0.7622, 0.7944, 0.8745, 1.053, 1.443" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05613, 0.08474, 0.1897, 0.4881, 1.174", \
-            "0.05668, 0.08537, 0.1904, 0.4881, 1.174", \
-            "0.05648, 0.08506, 0.1908, 0.4881, 1.174", \
-            "0.05522, 0.08379, 0.1911, 0.4889, 1.174", \
-            "0.05714, 0.08519, 0.1908, 0.4897, 1.175" \
+            "0.05492, 0.07812, 0.1623, 0.4017, 0.9556", \
+            "0.05513, 0.07835, 0.1627, 0.402, 0.9556", \
+            "0.05512, 0.07838, 0.1628, 0.4021, 0.9556", \
+            "0.05615, 0.07924, 0.1632, 0.4014, 0.9554", \
+            "0.05848, 0.08116, 0.1642, 0.4021, 0.955" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3409, 0.3806, 0.4741, 0.6622, 1.053", \
-            "0.3754, 0.4156, 0.5099, 0.6963, 1.087", \
-            "0.4699, 0.5101, 0.6043, 0.7912, 1.182", \
-            "0.6867, 0.7268, 0.8208, 1.008, 1.399", \
-            "0.8643, 0.9047, 0.9988, 1.186, 1.577" \
+            "0.3346, 0.3696, 0.4523, 0.6147, 0.951", \
+            "0.3689, 0.4041, 0.4873, 0.6508, 0.9855", \
+            "0.4606, 0.4957, 0.5788, 0.7421, 1.077", \
+            "0.6577, 0.6929, 0.7756, 0.9383, 1.273", \
+            "0.8129, 0.8482, 0.9312, 1.094, 1.429" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06785, 0.09396, 0.1756, 0.3932, 0.9055", \
-            "0.0682, 0.09446, 0.1771, 0.3934, 0.9056", \
-            "0.06827, 0.09447, 0.1763, 0.3933, 0.9058", \
-            "0.06859, 0.09486, 0.1775, 0.3936, 0.9058", \
-            "0.07023, 0.09615, 0.1779, 0.3937, 0.9059" \
+            "0.06824, 0.09047, 0.1605, 0.3452, 0.7797", \
+            "0.06838, 0.09065, 0.1608, 0.3457, 0.7798", \
+            "0.0684, 0.09068, 0.161, 0.3459, 0.78", \
+            "0.06851, 0.09071, 0.1607, 0.3447, 0.7794", \
+            "0.06956, 0.09169, 0.1616, 0.3454, 0.7788" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3365, 0.3729, 0.4676, 0.6887, 1.17", \
-            "0.3698, 0.4068, 0.5026, 0.7207, 1.203", \
-            "0.4645, 0.5016, 0.5969, 0.8145, 1.296", \
-            "0.6701, 0.7071, 0.8026, 1.021, 1.504", \
-            "0.8249, 0.8619, 0.9574, 1.176, 1.658" \
+            "0.2881, 0.3217, 0.4005, 0.5785, 0.9693", \
+            "0.3225, 0.354, 0.4338, 0.613, 1.003", \
+            "0.4175, 0.449, 0.5288, 0.7077, 1.098", \
+            "0.6157, 0.6474, 0.7271, 0.9056, 1.296", \
+            "0.7932, 0.8437, 0.9499, 1.138, 1.527" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05614, 0.08484, 0.1897, 0.4881, 1.174", \
-            "0.05671, 0.0855, 0.1907, 0.4881, 1.174", \
-            "0.05678, 0.08547, 0.1908, 0.4881, 1.174", \
-            "0.05694, 0.08569, 0.1911, 0.4889, 1.175", \
-            "0.05714, 0.08579, 0.191, 0.4897, 1.175" \
+            "0.05492, 0.07812, 0.1623, 0.4017, 0.9557", \
+            "0.05513, 0.07835, 0.1627, 0.402, 0.9556", \
+            "0.0554, 0.07841, 0.1628, 0.4021, 0.9556", \
+            "0.08586, 0.1074, 0.1821, 0.4093, 0.9574", \
+            "0.1217, 0.1454, 0.2137, 0.4238, 0.9631" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3409, 0.3806, 0.4741, 0.6622, 1.053", \
-            "0.3754, 0.4156, 0.5099, 0.6963, 1.087", \
-            "0.4699, 0.5101, 0.6043, 0.7912, 1.182", \
-            "0.7603, 0.8042, 0.903, 1.092, 1.483", \
-            "1.025, 1.076, 1.186, 1.382, 1.775" \
+            "0.3346, 0.3696, 0.4523, 0.6147, 0.951", \
+            "0.3689, 0.4041, 0.4873, 0.6508, 0.9855", \
+            "0.4606, 0.4957, 0.5788, 0.7421, 1.077", \
+            "0.6577, 0.6929, 0.7756, 0.9383, 1.273", \
+            "0.8129, 0.8588, 0.9654, 1.144, 1.484" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06785, 0.09404, 0.1758, 0.3934, 0.9055", \
-            "0.0682, 0.09446, 0.1771, 0.3935, 0.9056", \
-            "0.06827, 0.09447, 0.1767, 0.3934, 0.9058", \
-            "0.08087, 0.1066, 0.1858, 0.3974, 0.9062", \
-            "0.1026, 0.1295, 0.2063, 0.4112, 0.9118" \
+            "0.06824, 0.09047, 0.1605, 0.3452, 0.7798", \
+            "0.06838, 0.09065, 0.1608, 0.3457, 0.7798", \
+            "0.0684, 0.09068, 0.161, 0.3459, 0.78", \
+            "0.09545, 0.1169, 0.182, 0.3581, 0.7841", \
+            "0.1298, 0.1523, 0.2143, 0.379, 0.7949" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008499, 0.008759, 0.009206, 0.009523, 0.009662", \
-            "0.008327, 0.008537, 0.008981, 0.009267, 0.009393", \
-            "0.008118, 0.008263, 0.008598, 0.008919, 0.00912", \
-            "0.008871, 0.008768, 0.008866, 0.00912, 0.009373", \
-            "0.01052, 0.01016, 0.01003, 0.01016, 0.01038" \
+            "0.008914, 0.009161, 0.009627, 0.01002, 0.01022", \
+            "0.008743, 0.008946, 0.009423, 0.009769, 0.00993", \
+            "0.008548, 0.008673, 0.00903, 0.009393, 0.00964", \
+            "0.009487, 0.009291, 0.009332, 0.009592, 0.009879", \
+            "0.0114, 0.01085, 0.01058, 0.01067, 0.01089" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01493, 0.01567, 0.01609, 0.01639, 0.0164", \
-            "0.01512, 0.01536, 0.01581, 0.01616, 0.01625", \
-            "0.01502, 0.01515, 0.01551, 0.01589, 0.01604", \
-            "0.01594, 0.01576, 0.01584, 0.01612, 0.01637", \
-            "0.01766, 0.01718, 0.01697, 0.0171, 0.01734" \
+            "0.01521, 0.01586, 0.0163, 0.01674, 0.01683", \
+            "0.01536, 0.01555, 0.01606, 0.0165, 0.01649", \
+            "0.01525, 0.01535, 0.01574, 0.01614, 0.01639", \
+            "0.0164, 0.01609, 0.01608, 0.01637, 0.01668", \
+            "0.01841, 0.01771, 0.01731, 0.01739, 0.01764" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008532, 0.008773, 0.009227, 0.009539, 0.009672", \
-            "0.00835, 0.008556, 0.008999, 0.009278, 0.009399", \
-            "0.008136, 0.008279, 0.008608, 0.008924, 0.009118", \
-            "0.00888, 0.008775, 0.008869, 0.009118, 0.009366", \
-            "0.01052, 0.01016, 0.01003, 0.01015, 0.01037" \
+            "0.008668, 0.008895, 0.009368, 0.00976, 0.009949", \
+            "0.008484, 0.008688, 0.009162, 0.009507, 0.009659", \
+            "0.00829, 0.008414, 0.008765, 0.009123, 0.009363", \
+            "0.009224, 0.009026, 0.009065, 0.00932, 0.0096", \
+            "0.01113, 0.01058, 0.01031, 0.01039, 0.01061" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01494, 0.01568, 0.01607, 0.01634, 0.01649", \
-            "0.01514, 0.01534, 0.01583, 0.01618, 0.01628", \
-            "0.01503, 0.01516, 0.01553, 0.0159, 0.01608", \
-            "0.01596, 0.01577, 0.01585, 0.01614, 0.0164", \
-            "0.01768, 0.0172, 0.01699, 0.01713, 0.01735" \
+            "0.01545, 0.01616, 0.0166, 0.01702, 0.01713", \
+            "0.01563, 0.01582, 0.01634, 0.01677, 0.0168", \
+            "0.01554, 0.01562, 0.01602, 0.01643, 0.01668", \
+            "0.01668, 0.01637, 0.01636, 0.01666, 0.01697", \
+            "0.01869, 0.018, 0.0176, 0.01768, 0.01793" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01506, 0.01542, 0.01585, 0.01631, 0.01641", \
-            "0.01436, 0.01455, 0.01496, 0.01527, 0.01541", \
-            "0.01408, 0.01429, 0.01475, 0.01501, 0.01515", \
-            "0.01582, 0.016, 0.01638, 0.01668, 0.01683", \
-            "0.01911, 0.01929, 0.01966, 0.01997, 0.02011" \
+            "0.009472, 0.009708, 0.01017, 0.01059, 0.01075", \
+            "0.00883, 0.009015, 0.00949, 0.00972, 0.009881", \
+            "0.00846, 0.008607, 0.00899, 0.009423, 0.009651", \
+            "0.009668, 0.009586, 0.00972, 0.01003, 0.01033", \
+            "0.01249, 0.01214, 0.012, 0.0122, 0.01245" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03404, 0.03512, 0.03523, 0.03532, 0.03541", \
-            "0.03426, 0.03441, 0.03472, 0.03478, 0.03516", \
-            "0.03512, 0.0353, 0.03568, 0.03589, 0.03614", \
-            "0.0381, 0.03814, 0.03843, 0.0388, 0.03903", \
-            "0.04241, 0.04226, 0.04242, 0.04275, 0.04297" \
+            "0.02569, 0.02627, 0.02666, 0.02701, 0.02554", \
+            "0.0254, 0.02549, 0.02603, 0.0261, 0.02682", \
+            "0.02516, 0.02528, 0.02572, 0.02618, 0.02642", \
+            "0.02646, 0.0263, 0.02644, 0.02682, 0.02715", \
+            "0.02933, 0.02886, 0.02872, 0.02891, 0.02922" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02742, 0.02893, 0.02862, 0.02844, 0.02923", \
-            "0.02735, 0.02762, 0.02797, 0.02791, 0.02854", \
-            "0.02731, 0.02757, 0.02812, 0.02845, 0.0286", \
-            "0.02943, 0.02963, 0.03003, 0.03042, 0.0306", \
-            "0.03299, 0.03315, 0.03353, 0.03385, 0.03406" \
+            "0.0214, 0.02228, 0.02276, 0.02327, 0.02368", \
+            "0.02165, 0.02182, 0.02233, 0.02356, 0.02289", \
+            "0.02151, 0.02171, 0.02216, 0.02246, 0.02278", \
+            "0.02218, 0.02233, 0.02274, 0.02317, 0.02341", \
+            "0.02358, 0.02369, 0.02405, 0.02445, 0.02471" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01798, 0.01925, 0.01965, 0.02015, 0.02035", \
-            "0.01815, 0.01841, 0.01898, 0.01919, 0.01934", \
-            "0.01792, 0.01809, 0.01863, 0.01882, 0.01898", \
-            "0.01964, 0.01976, 0.02016, 0.02055, 0.02073", \
-            "0.02284, 0.02292, 0.02327, 0.02365, 0.02385" \
+            "0.0135, 0.01466, 0.01509, 0.01551, 0.01588", \
+            "0.01386, 0.01404, 0.01456, 0.01487, 0.01508", \
+            "0.01358, 0.01371, 0.01422, 0.01458, 0.01479", \
+            "0.01423, 0.01433, 0.01477, 0.0152, 0.01543", \
+            "0.01566, 0.01574, 0.01613, 0.01656, 0.01681" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02124, 0.02217, 0.02223, 0.02238, 0.02282", \
-            "0.02085, 0.02109, 0.02146, 0.02159, 0.02197", \
-            "0.02069, 0.02093, 0.02143, 0.02173, 0.02188", \
-            "0.02262, 0.02282, 0.0232, 0.02355, 0.02371", \
-            "0.02605, 0.02622, 0.02659, 0.02691, 0.02709" \
+            "0.01544, 0.016, 0.01647, 0.01693, 0.01721", \
+            "0.01524, 0.01542, 0.01591, 0.01664, 0.01639", \
+            "0.01498, 0.01516, 0.01557, 0.01594, 0.01621", \
+            "0.01592, 0.01596, 0.01623, 0.0166, 0.01687", \
+            "0.01804, 0.01791, 0.01803, 0.01833, 0.01858" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02601, 0.02718, 0.02744, 0.02774, 0.02788", \
-            "0.0262, 0.02641, 0.02685, 0.02698, 0.02725", \
-            "0.02652, 0.02669, 0.02716, 0.02736, 0.02756", \
-            "0.02887, 0.02895, 0.0293, 0.02968, 0.02988", \
-            "0.03262, 0.03259, 0.03284, 0.0332, 0.03341" \
+            "0.0196, 0.02046, 0.02088, 0.02126, 0.02071", \
+            "0.01963, 0.01976, 0.0203, 0.02048, 0.02095", \
+            "0.01937, 0.01949, 0.01997, 0.02038, 0.02061", \
+            "0.02034, 0.02032, 0.02061, 0.02101, 0.02129", \
+            "0.0225, 0.0223, 0.02242, 0.02273, 0.02301" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00416;
-      rise_capacitance : 0.00416;
-      rise_capacitance_range (0.002509, 0.00416);
-      fall_capacitance : 0.00416;
-      fall_capacitance_range (0.002476, 0.00416);
+      capacitance : 0.003532;
+      rise_capacitance : 0.003529;
+      rise_capacitance_range (0.002694, 0.004341);
+      fall_capacitance : 0.003534;
+      fall_capacitance_range (0.002672, 0.004341);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001284");
+          values ("-0.001185");
         }
         fall_power (scalar) {
-          values ("0.001401");
+          values ("0.001319");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004191;
-      rise_capacitance : 0.004191;
-      rise_capacitance_range (0.002503, 0.004191);
-      fall_capacitance : 0.004191;
-      fall_capacitance_range (0.002471, 0.004191);
+      capacitance : 0.003533;
+      rise_capacitance : 0.003531;
+      rise_capacitance_range (0.002693, 0.004344);
+      fall_capacitance : 0.003535;
+      fall_capacitance_range (0.002671, 0.004344);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001506");
+          values ("-0.001706");
         }
         fall_power (scalar) {
-          values ("0.001615");
+          values ("0.001834");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01164;
-      rise_capacitance : 0.01164;
-      rise_capacitance_range (0.01131, 0.01164);
-      fall_capacitance : 0.01164;
-      fall_capacitance_range (0.01131, 0.01164);
+      capacitance : 0.01053;
+      rise_capacitance : 0.01056;
+      rise_capacitance_range (0.009973, 0.01141);
+      fall_capacitance : 0.0105;
+      fall_capacitance_range (0.009904, 0.01134);
       internal_power () {
         rise_power (scalar) {
-          values ("0.003956");
+          values ("-0.001298");
         }
         fall_power (scalar) {
-          values ("0.01707");
+          values ("0.01075");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 32.6592;
-    cell_leakage_power : 325.1;
+    area : 21.7728;
+    cell_leakage_power : 247.2;
     leakage_power () {
-      value : 355.3;
+      value : 282.1;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 346.9;
+      value : 274.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 348.8;
+      value : 275.6;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 311;
+      value : 228.4;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 320;
+      value : 236.5;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 340.4;
+      value : 268.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 293.2;
+      value : 209.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 284.8;
+      value : 202.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.13, 0.1532, 0.2133, 0.3523, 0.6607", \
-            "0.1595, 0.1827, 0.243, 0.3825, 0.6904", \
-            "0.246, 0.2705, 0.3314, 0.4708, 0.7789", \
-            "0.4295, 0.4651, 0.5396, 0.6815, 0.9895", \
-            "0.5648, 0.6087, 0.7005, 0.8496, 1.156" \
+            "0.1259, 0.1458, 0.1965, 0.3099, 0.5583", \
+            "0.1553, 0.1752, 0.2259, 0.3396, 0.5885", \
+            "0.2411, 0.2622, 0.3136, 0.4274, 0.6762", \
+            "0.4224, 0.4531, 0.5184, 0.6354, 0.8837", \
+            "0.5568, 0.5938, 0.6754, 0.8018, 1.049" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03781, 0.05603, 0.1231, 0.3151, 0.7593", \
-            "0.0381, 0.0562, 0.1234, 0.3155, 0.7593", \
-            "0.04579, 0.06213, 0.1256, 0.3155, 0.7591", \
-            "0.08275, 0.1009, 0.1534, 0.3257, 0.7621", \
-            "0.1149, 0.1364, 0.1904, 0.3425, 0.7663" \
+            "0.0372, 0.05203, 0.1056, 0.2592, 0.6173", \
+            "0.03722, 0.05208, 0.1058, 0.2595, 0.6173", \
+            "0.04591, 0.05911, 0.1087, 0.26, 0.6173", \
+            "0.08562, 0.1005, 0.1409, 0.2732, 0.6213", \
+            "0.1207, 0.1371, 0.1809, 0.2957, 0.6274" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1734, 0.1985, 0.2565, 0.3708, 0.6061", \
-            "0.1991, 0.2241, 0.282, 0.3972, 0.6313", \
-            "0.2837, 0.3089, 0.367, 0.4821, 0.7167", \
-            "0.4766, 0.511, 0.5825, 0.7046, 0.9423", \
-            "0.6178, 0.6592, 0.7455, 0.8791, 1.119" \
+            "0.1706, 0.1929, 0.2446, 0.3449, 0.5465", \
+            "0.1963, 0.2184, 0.2701, 0.3704, 0.5723", \
+            "0.281, 0.3031, 0.3548, 0.4554, 0.6577", \
+            "0.474, 0.5039, 0.5681, 0.6753, 0.8806", \
+            "0.6163, 0.6515, 0.7291, 0.8481, 1.056" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04521, 0.0624, 0.1123, 0.2418, 0.5465", \
-            "0.04551, 0.0624, 0.113, 0.2422, 0.5465", \
-            "0.04984, 0.06543, 0.1142, 0.2429, 0.5465", \
-            "0.08718, 0.1038, 0.1462, 0.2615, 0.5551", \
-            "0.1194, 0.1381, 0.1828, 0.2854, 0.5643" \
+            "0.0458, 0.06081, 0.1036, 0.2138, 0.4726", \
+            "0.04608, 0.06062, 0.1041, 0.2143, 0.4728", \
+            "0.05076, 0.064, 0.1055, 0.2147, 0.4728", \
+            "0.09081, 0.1043, 0.1402, 0.2359, 0.4832", \
+            "0.1252, 0.1399, 0.1783, 0.2633, 0.4947" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.131, 0.1541, 0.2144, 0.3533, 0.6618", \
-            "0.1603, 0.1835, 0.2439, 0.3834, 0.6913", \
-            "0.2465, 0.271, 0.332, 0.4714, 0.7795", \
-            "0.4299, 0.4656, 0.54, 0.682, 0.99", \
-            "0.5651, 0.6091, 0.7009, 0.85, 1.156" \
+            "0.1257, 0.1455, 0.1961, 0.3096, 0.558", \
+            "0.155, 0.1748, 0.2255, 0.3392, 0.588", \
+            "0.2409, 0.262, 0.3134, 0.4272, 0.676", \
+            "0.4223, 0.453, 0.5183, 0.6352, 0.8835", \
+            "0.5567, 0.5938, 0.6753, 0.8017, 1.049" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03796, 0.05615, 0.1231, 0.3151, 0.7593", \
-            "0.03822, 0.05639, 0.1236, 0.3155, 0.7593", \
-            "0.04588, 0.06221, 0.1257, 0.3155, 0.7591", \
-            "0.08277, 0.1009, 0.1535, 0.3257, 0.7622", \
-            "0.1149, 0.1364, 0.1904, 0.3425, 0.7664" \
+            "0.03714, 0.05197, 0.1055, 0.2592, 0.6173", \
+            "0.03716, 0.05201, 0.1058, 0.2594, 0.6173", \
+            "0.04587, 0.05909, 0.1087, 0.26, 0.6173", \
+            "0.08563, 0.1005, 0.1409, 0.2732, 0.6213", \
+            "0.1207, 0.1372, 0.1809, 0.2957, 0.6274" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1739, 0.1991, 0.2571, 0.3714, 0.6068", \
-            "0.1995, 0.2246, 0.2826, 0.3977, 0.6318", \
-            "0.2841, 0.3093, 0.3674, 0.4825, 0.7172", \
-            "0.477, 0.5114, 0.5829, 0.705, 0.9428", \
-            "0.6182, 0.6595, 0.7459, 0.8796, 1.12" \
+            "0.1706, 0.1929, 0.2447, 0.3448, 0.5464", \
+            "0.1964, 0.2185, 0.2702, 0.3705, 0.5723", \
+            "0.2811, 0.3032, 0.3549, 0.4554, 0.6577", \
+            "0.4741, 0.504, 0.5682, 0.6753, 0.8807", \
+            "0.6164, 0.6516, 0.7292, 0.8481, 1.056" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04528, 0.06249, 0.1123, 0.2418, 0.5465", \
-            "0.0455, 0.06237, 0.1131, 0.2419, 0.5465", \
-            "0.04988, 0.06542, 0.1145, 0.2429, 0.5465", \
-            "0.08727, 0.1038, 0.1465, 0.2615, 0.5552", \
-            "0.1194, 0.1381, 0.183, 0.2855, 0.5643" \
+            "0.04585, 0.06084, 0.1037, 0.2138, 0.4726", \
+            "0.04612, 0.06065, 0.1041, 0.2143, 0.4728", \
+            "0.05079, 0.06405, 0.1056, 0.2147, 0.4728", \
+            "0.0908, 0.1043, 0.1402, 0.2359, 0.4832", \
+            "0.1252, 0.1399, 0.1783, 0.2633, 0.4947" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2068, 0.2301, 0.2904, 0.4299, 0.7416", \
-            "0.2398, 0.2633, 0.3243, 0.4655, 0.7734", \
-            "0.3121, 0.3355, 0.3972, 0.5385, 0.8464", \
-            "0.4486, 0.472, 0.5328, 0.6733, 0.9815", \
-            "0.5497, 0.5731, 0.6343, 0.7748, 1.083" \
+            "0.1272, 0.147, 0.1977, 0.311, 0.5588", \
+            "0.156, 0.1758, 0.2265, 0.3403, 0.5894", \
+            "0.2333, 0.2542, 0.3058, 0.4198, 0.6687", \
+            "0.4104, 0.4391, 0.5019, 0.6197, 0.8686", \
+            "0.5497, 0.5843, 0.6608, 0.7864, 1.035" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03503, 0.05367, 0.1218, 0.315, 0.7592", \
-            "0.03531, 0.05375, 0.1224, 0.3154, 0.7593", \
-            "0.03533, 0.05415, 0.1221, 0.3151, 0.7593", \
-            "0.03536, 0.05411, 0.1226, 0.3152, 0.7597", \
-            "0.0358, 0.05462, 0.1229, 0.3162, 0.7599" \
+            "0.03411, 0.04926, 0.1039, 0.2589, 0.6173", \
+            "0.03421, 0.04931, 0.1042, 0.2591, 0.6173", \
+            "0.03879, 0.05328, 0.1061, 0.2595, 0.6175", \
+            "0.06598, 0.08138, 0.1277, 0.2688, 0.6204", \
+            "0.09296, 0.1104, 0.1566, 0.2841, 0.6257" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2061, 0.2313, 0.2889, 0.4013, 0.6354", \
-            "0.2386, 0.2637, 0.3227, 0.437, 0.6704", \
-            "0.3255, 0.3505, 0.4083, 0.5211, 0.7548", \
-            "0.5521, 0.5817, 0.6471, 0.7654, 1", \
-            "0.7286, 0.7631, 0.8371, 0.9625, 1.199" \
+            "0.1714, 0.1941, 0.2456, 0.3448, 0.5452", \
+            "0.1969, 0.219, 0.2709, 0.3705, 0.5717", \
+            "0.2671, 0.2897, 0.3418, 0.4418, 0.6432", \
+            "0.4352, 0.4636, 0.5262, 0.6337, 0.8377", \
+            "0.5674, 0.6006, 0.6742, 0.791, 0.998" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04251, 0.0589, 0.1089, 0.2393, 0.546", \
-            "0.04263, 0.05919, 0.1094, 0.24, 0.5458", \
-            "0.04275, 0.0592, 0.1092, 0.2393, 0.5461", \
-            "0.05819, 0.07495, 0.1232, 0.2483, 0.5489", \
-            "0.07524, 0.09326, 0.1406, 0.2603, 0.5547" \
+            "0.04302, 0.05703, 0.09997, 0.2111, 0.4718", \
+            "0.04302, 0.05707, 0.1003, 0.2115, 0.4721", \
+            "0.04616, 0.05957, 0.1014, 0.2121, 0.4722", \
+            "0.07146, 0.08551, 0.125, 0.2278, 0.4797", \
+            "0.0976, 0.1126, 0.1522, 0.2477, 0.4896" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.151, 0.179, 0.2394, 0.3786, 0.6879", \
-            "0.1859, 0.2092, 0.2699, 0.4098, 0.7181", \
-            "0.2345, 0.258, 0.3189, 0.4599, 0.768", \
-            "0.3254, 0.3484, 0.4088, 0.5496, 0.858", \
-            "0.3926, 0.4164, 0.477, 0.6179, 0.9265" \
+            "0.1763, 0.2009, 0.2513, 0.3649, 0.6134", \
+            "0.2129, 0.2329, 0.2839, 0.3979, 0.6469", \
+            "0.2841, 0.3042, 0.3551, 0.4693, 0.7187", \
+            "0.4141, 0.4344, 0.4854, 0.5996, 0.8487", \
+            "0.5087, 0.5297, 0.5814, 0.6957, 0.9449" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03511, 0.05362, 0.1217, 0.315, 0.7592", \
-            "0.03538, 0.05413, 0.1223, 0.3153, 0.7592", \
-            "0.035, 0.05414, 0.1225, 0.3156, 0.7593", \
-            "0.03544, 0.0536, 0.1226, 0.316, 0.7595", \
-            "0.0375, 0.05557, 0.1229, 0.3166, 0.76" \
+            "0.0343, 0.04945, 0.104, 0.2589, 0.6173", \
+            "0.03437, 0.04953, 0.1043, 0.2591, 0.6173", \
+            "0.03459, 0.0498, 0.1043, 0.2592, 0.6173", \
+            "0.03596, 0.05083, 0.1049, 0.2592, 0.617", \
+            "0.03863, 0.05327, 0.1063, 0.2596, 0.6173" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2155, 0.2404, 0.2983, 0.4115, 0.648", \
-            "0.249, 0.2741, 0.3322, 0.446, 0.6796", \
-            "0.3214, 0.3465, 0.405, 0.5192, 0.7529", \
-            "0.4707, 0.4959, 0.5542, 0.6683, 0.9021", \
-            "0.5899, 0.6155, 0.6744, 0.7887, 1.023" \
+            "0.2128, 0.2349, 0.2866, 0.3859, 0.5868", \
+            "0.2462, 0.2683, 0.3201, 0.4192, 0.6196", \
+            "0.3139, 0.336, 0.3879, 0.4878, 0.6891", \
+            "0.4467, 0.4688, 0.5206, 0.6202, 0.8212", \
+            "0.5496, 0.572, 0.6241, 0.724, 0.9253" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04256, 0.0589, 0.1087, 0.2393, 0.5458", \
-            "0.04274, 0.05922, 0.1097, 0.2394, 0.5458", \
-            "0.04278, 0.05915, 0.1097, 0.2395, 0.5461", \
-            "0.04338, 0.05971, 0.1094, 0.2397, 0.5461", \
-            "0.04563, 0.06157, 0.111, 0.2399, 0.5463" \
+            "0.04307, 0.0571, 0.1, 0.2111, 0.4717", \
+            "0.04314, 0.05716, 0.1004, 0.2115, 0.4719", \
+            "0.0432, 0.05723, 0.1003, 0.2114, 0.472", \
+            "0.04346, 0.05746, 0.1005, 0.2113, 0.471", \
+            "0.04498, 0.05883, 0.1015, 0.2119, 0.4717" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2068, 0.2301, 0.2904, 0.4299, 0.7416", \
-            "0.2398, 0.2633, 0.3243, 0.4655, 0.7734", \
-            "0.3121, 0.3355, 0.3972, 0.5385, 0.8464", \
-            "0.4486, 0.472, 0.5328, 0.6733, 0.9815", \
-            "0.5497, 0.5731, 0.6343, 0.7748, 1.083" \
+            "0.1763, 0.2009, 0.2513, 0.3649, 0.6134", \
+            "0.2129, 0.2329, 0.2839, 0.3979, 0.6469", \
+            "0.2841, 0.3042, 0.3551, 0.4693, 0.7187", \
+            "0.4141, 0.4391, 0.5019, 0.6197, 0.8686", \
+            "0.5497, 0.5843, 0.6608, 0.7864, 1.035" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03511, 0.05367, 0.1218, 0.315, 0.7592", \
-            "0.03538, 0.05413, 0.1224, 0.3154, 0.7593", \
-            "0.03533, 0.05415, 0.1225, 0.3156, 0.7593", \
-            "0.03544, 0.05411, 0.1226, 0.316, 0.7597", \
-            "0.0375, 0.05557, 0.1229, 0.3166, 0.76" \
+            "0.0343, 0.04945, 0.104, 0.2589, 0.6173", \
+            "0.03437, 0.04953, 0.1043, 0.2591, 0.6173", \
+            "0.03879, 0.05328, 0.1061, 0.2595, 0.6175", \
+            "0.06598, 0.08138, 0.1277, 0.2688, 0.6204", \
+            "0.09296, 0.1104, 0.1566, 0.2841, 0.6257" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2155, 0.2404, 0.2983, 0.4115, 0.648", \
-            "0.249, 0.2741, 0.3322, 0.446, 0.6796", \
-            "0.3255, 0.3505, 0.4083, 0.5211, 0.7548", \
-            "0.5521, 0.5817, 0.6471, 0.7654, 1", \
-            "0.7286, 0.7631, 0.8371, 0.9625, 1.199" \
+            "0.2128, 0.2349, 0.2866, 0.3859, 0.5868", \
+            "0.2462, 0.2683, 0.3201, 0.4192, 0.6196", \
+            "0.3139, 0.336, 0.3879, 0.4878, 0.6891", \
+            "0.4467, 0.4688, 0.5262, 0.6337, 0.8377", \
+            "0.5674, 0.6006, 0.6742, 0.791, 0.998" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04256, 0.0589, 0.1089, 0.2393, 0.546", \
-            "0.04274, 0.05922, 0.1097, 0.24, 0.5458", \
-            "0.04278, 0.0592, 0.1097, 0.2395, 0.5461", \
-            "0.05819, 0.07495, 0.1232, 0.2483, 0.5489", \
-            "0.07524, 0.09326, 0.1406, 0.2603, 0.5547" \
+            "0.04307, 0.0571, 0.1, 0.2111, 0.4718", \
+            "0.04314, 0.05716, 0.1004, 0.2115, 0.4721", \
+            "0.04616, 0.05957, 0.1014, 0.2121, 0.4722", \
+            "0.07146, 0.08551, 0.125, 0.2278, 0.4797", \
+            "0.0976, 0.1126, 0.1522, 0.2477, 0.4896" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01038, 0.01073, 0.01132, 0.01176, 0.01191", \
-            "0.01018, 0.01039, 0.01089, 0.01126, 0.01145", \
-            "0.0102, 0.01024, 0.01055, 0.01098, 0.01128", \
-            "0.01284, 0.01235, 0.01216, 0.01233, 0.0126", \
-            "0.01723, 0.01618, 0.01552, 0.0154, 0.01555" \
+            "0.01101, 0.01137, 0.01197, 0.01247, 0.01273", \
+            "0.01081, 0.01101, 0.01156, 0.01204, 0.01222", \
+            "0.01093, 0.0109, 0.01119, 0.0117, 0.01203", \
+            "0.01408, 0.01332, 0.01295, 0.01306, 0.01334", \
+            "0.01905, 0.01757, 0.01651, 0.01623, 0.01634" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01666, 0.01964, 0.0201, 0.02051, 0.02075", \
-            "0.019, 0.01918, 0.01974, 0.02034, 0.02025", \
-            "0.0192, 0.01916, 0.01949, 0.01992, 0.02015", \
-            "0.02223, 0.02152, 0.02125, 0.02146, 0.02175", \
-            "0.02676, 0.02548, 0.02462, 0.02452, 0.02471" \
+            "0.01707, 0.01997, 0.02047, 0.02101, 0.02115", \
+            "0.01942, 0.01952, 0.02009, 0.0206, 0.02079", \
+            "0.01967, 0.01954, 0.01984, 0.02035, 0.02065", \
+            "0.02328, 0.02225, 0.02173, 0.02188, 0.02221", \
+            "0.02836, 0.02667, 0.02531, 0.02503, 0.02519" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01042, 0.01075, 0.01134, 0.01178, 0.01192", \
-            "0.0102, 0.01041, 0.0109, 0.01127, 0.01146", \
-            "0.01021, 0.01025, 0.01055, 0.01098, 0.01127", \
-            "0.01284, 0.01235, 0.01216, 0.01232, 0.01259", \
-            "0.01722, 0.01618, 0.01552, 0.01539, 0.01554" \
+            "0.01071, 0.01104, 0.01166, 0.01214, 0.01239", \
+            "0.01048, 0.01069, 0.01123, 0.0117, 0.01188", \
+            "0.0106, 0.01057, 0.01086, 0.01136, 0.01169", \
+            "0.01375, 0.01298, 0.01261, 0.01272, 0.013", \
+            "0.01871, 0.01723, 0.01617, 0.01588, 0.016" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0166, 0.01968, 0.0202, 0.02055, 0.02068", \
-            "0.01903, 0.0192, 0.01975, 0.02036, 0.02035", \
-            "0.01921, 0.01918, 0.01951, 0.01995, 0.02017", \
-            "0.02226, 0.02154, 0.02128, 0.02149, 0.02178", \
-            "0.02678, 0.02551, 0.02465, 0.02455, 0.02474" \
+            "0.01727, 0.0203, 0.02077, 0.02135, 0.02151", \
+            "0.01976, 0.01986, 0.02044, 0.02095, 0.02113", \
+            "0.02002, 0.01989, 0.02019, 0.02071, 0.021", \
+            "0.02362, 0.0226, 0.02208, 0.02223, 0.02256", \
+            "0.02872, 0.02702, 0.02566, 0.02538, 0.02555" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01732, 0.0186, 0.01926, 0.01953, 0.01989", \
-            "0.01738, 0.01748, 0.0182, 0.0183, 0.0185", \
-            "0.01778, 0.01799, 0.01853, 0.01911, 0.01927", \
-            "0.02315, 0.02335, 0.02389, 0.02441, 0.02461", \
-            "0.03206, 0.03225, 0.0328, 0.0332, 0.03339" \
+            "0.01142, 0.01176, 0.01233, 0.01292, 0.01284", \
+            "0.01065, 0.01088, 0.01141, 0.01192, 0.01194", \
+            "0.01073, 0.01078, 0.01114, 0.01166, 0.01195", \
+            "0.01524, 0.01475, 0.0146, 0.01482, 0.01514", \
+            "0.02325, 0.02216, 0.0215, 0.02142, 0.02161" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03842, 0.04399, 0.04477, 0.04409, 0.05159", \
-            "0.04338, 0.04346, 0.04396, 0.04423, 0.04583", \
-            "0.04543, 0.04551, 0.04604, 0.04642, 0.04668", \
-            "0.05333, 0.05312, 0.05338, 0.05371, 0.05403", \
-            "0.06481, 0.06424, 0.06415, 0.06447, 0.06477" \
+            "0.03023, 0.03296, 0.03342, 0.034, 0.03323", \
+            "0.03195, 0.03201, 0.0326, 0.03305, 0.0334", \
+            "0.03219, 0.03213, 0.03253, 0.03315, 0.03354", \
+            "0.03705, 0.03639, 0.03617, 0.0365, 0.03689", \
+            "0.04525, 0.04396, 0.04314, 0.04313, 0.04343" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03177, 0.03496, 0.03563, 0.036, 0.02894", \
-            "0.03402, 0.03409, 0.03505, 0.03441, 0.0349", \
-            "0.03505, 0.03525, 0.03577, 0.03625, 0.03658", \
-            "0.04134, 0.0415, 0.04194, 0.0425, 0.04273", \
-            "0.05068, 0.05082, 0.05123, 0.05163, 0.05198" \
+            "0.02387, 0.02798, 0.0284, 0.02886, 0.0305", \
+            "0.02715, 0.02684, 0.0278, 0.02825, 0.03068", \
+            "0.02712, 0.02742, 0.02796, 0.02852, 0.02889", \
+            "0.02963, 0.02975, 0.03021, 0.03072, 0.03108", \
+            "0.03365, 0.03371, 0.03407, 0.03456, 0.03491" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01834, 0.02367, 0.02422, 0.02481, 0.02484", \
-            "0.02237, 0.02252, 0.0231, 0.02334, 0.02353", \
-            "0.02288, 0.02301, 0.02349, 0.02449, 0.02469", \
-            "0.02817, 0.02823, 0.02871, 0.02912, 0.02935", \
-            "0.03667, 0.03665, 0.03702, 0.03752, 0.0378" \
+            "0.01263, 0.01821, 0.01873, 0.0193, 0.01948", \
+            "0.01721, 0.01731, 0.01792, 0.01842, 0.01874", \
+            "0.01728, 0.01733, 0.01788, 0.01847, 0.01879", \
+            "0.01953, 0.01953, 0.02002, 0.02057, 0.02087", \
+            "0.02349, 0.02342, 0.02383, 0.02437, 0.02471" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02455, 0.02678, 0.02745, 0.02776, 0.02441", \
-            "0.0257, 0.02579, 0.02663, 0.02636, 0.0267", \
-            "0.02641, 0.02662, 0.02715, 0.02768, 0.02793", \
-            "0.03225, 0.03242, 0.03292, 0.03345, 0.03367", \
-            "0.04137, 0.04153, 0.04202, 0.04241, 0.04268" \
+            "0.01764, 0.01987, 0.02036, 0.02089, 0.02167", \
+            "0.0189, 0.01886, 0.0196, 0.02008, 0.02131", \
+            "0.01892, 0.0191, 0.01955, 0.02009, 0.02042", \
+            "0.02243, 0.02225, 0.0224, 0.02277, 0.02311", \
+            "0.02845, 0.02794, 0.02779, 0.02799, 0.02826" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02838, 0.03383, 0.03449, 0.03445, 0.03821", \
-            "0.03287, 0.03299, 0.03353, 0.03379, 0.03468", \
-            "0.03415, 0.03426, 0.03477, 0.03545, 0.03568", \
-            "0.04075, 0.04068, 0.04105, 0.04141, 0.04169", \
-            "0.05074, 0.05045, 0.05059, 0.05099, 0.05128" \
+            "0.02143, 0.02559, 0.02607, 0.02665, 0.02636", \
+            "0.02458, 0.02466, 0.02526, 0.02573, 0.02607", \
+            "0.02474, 0.02473, 0.02521, 0.02581, 0.02616", \
+            "0.02829, 0.02796, 0.0281, 0.02854, 0.02888", \
+            "0.03437, 0.03369, 0.03348, 0.03375, 0.03407" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00432;
-      rise_capacitance : 0.00432;
-      rise_capacitance_range (0.002584, 0.00432);
-      fall_capacitance : 0.00432;
-      fall_capacitance_range (0.002551, 0.00432);
+      capacitance : 0.00365;
+      rise_capacitance : 0.003647;
+      rise_capacitance_range (0.002769, 0.004501);
+      fall_capacitance : 0.003652;
+      fall_capacitance_range (0.002746, 0.004501);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00163");
+          values ("-0.001508");
         }
         fall_power (scalar) {
-          values ("0.001776");
+          values ("0.001676");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004351;
-      rise_capacitance : 0.004351;
-      rise_capacitance_range (0.002579, 0.004351);
-      fall_capacitance : 0.004351;
-      fall_capacitance_range (0.002545, 0.004351);
+      capacitance : 0.003651;
+      rise_capacitance : 0.003648;
+      rise_capacitance_range (0.002769, 0.004504);
+      fall_capacitance : 0.003654;
+      fall_capacitance_range (0.002745, 0.004504);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001912");
+          values ("-0.002161");
         }
         fall_power (scalar) {
-          values ("0.002052");
+          values ("0.002323");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01205;
-      rise_capacitance : 0.01205;
-      rise_capacitance_range (0.0117, 0.01205);
-      fall_capacitance : 0.01205;
-      fall_capacitance_range (0.0117, 0.01205);
+      capacitance : 0.01084;
+      rise_capacitance : 0.01086;
+      rise_capacitance_range (0.01027, 0.01174);
+      fall_capacitance : 0.01081;
+      fall_capacitance_range (0.0102, 0.01167);
       internal_power () {
         rise_power (scalar) {
-          values ("0.004501");
+          values ("-0.001932");
         }
         fall_power (scalar) {
-          values ("0.02134");
+          values ("0.0134");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 38.1024;
-    cell_leakage_power : 776.2;
+    area : 27.216;
+    cell_leakage_power : 671.8;
     leakage_power () {
-      value : 1033;
+      value : 947.1;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 896;
+      value : 812.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 981.5;
+      value : 895.7;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 552.1;
+      value : 429.2;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 690.8;
+      value : 565.4;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 844.6;
+      value : 761.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 674.2;
+      value : 548.8;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 537.2;
+      value : 414.3;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1123, 0.1302, 0.1742, 0.2657, 0.4619", \
-            "0.1402, 0.1582, 0.2023, 0.2941, 0.4901", \
-            "0.2179, 0.2372, 0.2826, 0.3748, 0.5707", \
-            "0.3742, 0.3995, 0.4581, 0.5564, 0.7514", \
-            "0.4923, 0.521, 0.5917, 0.7026, 0.8994" \
+            "0.1141, 0.1299, 0.1683, 0.2448, 0.4035", \
+            "0.142, 0.1578, 0.1962, 0.2728, 0.4319", \
+            "0.2207, 0.2374, 0.2771, 0.3539, 0.513", \
+            "0.3815, 0.4027, 0.4548, 0.5393, 0.698", \
+            "0.5036, 0.5273, 0.5893, 0.6878, 0.8497" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0333, 0.04667, 0.08979, 0.2093, 0.4913", \
-            "0.03354, 0.04669, 0.09025, 0.2096, 0.4912", \
-            "0.04224, 0.05429, 0.09491, 0.2108, 0.4911", \
-            "0.07563, 0.08898, 0.1278, 0.2286, 0.4966", \
-            "0.1064, 0.1206, 0.164, 0.2558, 0.5069" \
+            "0.03461, 0.0456, 0.0807, 0.1759, 0.4019", \
+            "0.03469, 0.04573, 0.08098, 0.1762, 0.402", \
+            "0.04387, 0.0537, 0.0859, 0.1778, 0.4025", \
+            "0.08097, 0.09076, 0.1227, 0.1997, 0.4102", \
+            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1438, 0.1626, 0.2063, 0.2872, 0.4463", \
-            "0.1688, 0.1874, 0.2313, 0.3123, 0.4711", \
-            "0.246, 0.2652, 0.3096, 0.3911, 0.5498", \
-            "0.4086, 0.4326, 0.4884, 0.5781, 0.7397", \
-            "0.5321, 0.5592, 0.6249, 0.7267, 0.8942" \
+            "0.1495, 0.1665, 0.2066, 0.279, 0.4174", \
+            "0.1747, 0.1913, 0.2313, 0.3039, 0.4424", \
+            "0.2531, 0.27, 0.3103, 0.383, 0.5215", \
+            "0.4231, 0.4435, 0.4938, 0.575, 0.7165", \
+            "0.5529, 0.5754, 0.6339, 0.7269, 0.8748" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04008, 0.0525, 0.08813, 0.1762, 0.3816", \
-            "0.04024, 0.05256, 0.08871, 0.1775, 0.3816", \
-            "0.0467, 0.05794, 0.09188, 0.1787, 0.3818", \
-            "0.08198, 0.09332, 0.1261, 0.2018, 0.3928", \
-            "0.1132, 0.1252, 0.1606, 0.231, 0.4082" \
+            "0.04292, 0.05349, 0.08467, 0.1599, 0.334", \
+            "0.04306, 0.05344, 0.08492, 0.1604, 0.3346", \
+            "0.04916, 0.0585, 0.08787, 0.1617, 0.3348", \
+            "0.08751, 0.09619, 0.1243, 0.1875, 0.348", \
+            "0.1214, 0.1301, 0.1602, 0.2204, 0.367" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1128, 0.1308, 0.1747, 0.2663, 0.4625", \
-            "0.1406, 0.1587, 0.2027, 0.2946, 0.4906", \
-            "0.2181, 0.2375, 0.2829, 0.3751, 0.571", \
-            "0.3744, 0.3997, 0.4584, 0.5566, 0.7517", \
-            "0.4925, 0.5213, 0.5919, 0.7028, 0.8997" \
+            "0.114, 0.1297, 0.1681, 0.2445, 0.4033", \
+            "0.1418, 0.1576, 0.196, 0.2726, 0.4316", \
+            "0.2206, 0.2373, 0.277, 0.3538, 0.5129", \
+            "0.3814, 0.4026, 0.4547, 0.5393, 0.6979", \
+            "0.5036, 0.5272, 0.5893, 0.6878, 0.8496" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03337, 0.04671, 0.08983, 0.2093, 0.4913", \
-            "0.03359, 0.04681, 0.0903, 0.2096, 0.4912", \
-            "0.04222, 0.05445, 0.09499, 0.2108, 0.4911", \
-            "0.07563, 0.08903, 0.1278, 0.2286, 0.4967", \
-            "0.1064, 0.1206, 0.164, 0.2558, 0.5069" \
+            "0.03458, 0.04556, 0.08067, 0.1759, 0.4019", \
+            "0.0346, 0.04571, 0.08095, 0.1762, 0.402", \
+            "0.04388, 0.0537, 0.08588, 0.1778, 0.4024", \
+            "0.08099, 0.09077, 0.1227, 0.1997, 0.4102", \
+            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1441, 0.163, 0.2067, 0.2876, 0.4467", \
-            "0.1691, 0.1877, 0.2316, 0.3126, 0.4714", \
-            "0.2463, 0.2655, 0.3099, 0.3914, 0.5501", \
-            "0.4088, 0.4329, 0.4886, 0.5783, 0.74", \
-            "0.5323, 0.5595, 0.6251, 0.7269, 0.8944" \
+            "0.1495, 0.1665, 0.2066, 0.2791, 0.4173", \
+            "0.1748, 0.1914, 0.2314, 0.304, 0.4424", \
+            "0.2532, 0.27, 0.3104, 0.3831, 0.5215", \
+            "0.4232, 0.4436, 0.4939, 0.5751, 0.7165", \
+            "0.5529, 0.5754, 0.6339, 0.727, 0.8749" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04012, 0.05254, 0.08814, 0.1762, 0.3816", \
-            "0.04027, 0.05262, 0.08862, 0.1775, 0.3816", \
-            "0.04673, 0.05796, 0.09209, 0.1787, 0.3818", \
-            "0.08198, 0.0933, 0.126, 0.2018, 0.3929", \
-            "0.1132, 0.1252, 0.1605, 0.231, 0.4082" \
+            "0.04293, 0.05351, 0.08469, 0.1599, 0.334", \
+            "0.04307, 0.05345, 0.08493, 0.1604, 0.3346", \
+            "0.04918, 0.05848, 0.08784, 0.1617, 0.3348", \
+            "0.08748, 0.09619, 0.1243, 0.1875, 0.348", \
+            "0.1213, 0.1301, 0.1601, 0.2204, 0.367" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.162, 0.1801, 0.2242, 0.3166, 0.5152", \
-            "0.1915, 0.2097, 0.2542, 0.3468, 0.5428", \
-            "0.2404, 0.2586, 0.3035, 0.3975, 0.5937", \
-            "0.3313, 0.3496, 0.3943, 0.4885, 0.6849", \
-            "0.3999, 0.4184, 0.4638, 0.5588, 0.7572" \
+            "0.1147, 0.1305, 0.1689, 0.2452, 0.4042", \
+            "0.1397, 0.1554, 0.1938, 0.2705, 0.4299", \
+            "0.2054, 0.222, 0.2617, 0.3389, 0.4981", \
+            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662", \
+            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03177, 0.04525, 0.08867, 0.2088, 0.491", \
-            "0.03203, 0.0456, 0.08909, 0.2095, 0.4912", \
-            "0.03202, 0.04555, 0.08937, 0.2097, 0.4912", \
-            "0.03223, 0.04588, 0.08958, 0.2102, 0.4917", \
-            "0.03306, 0.04686, 0.09137, 0.2123, 0.4947" \
+            "0.03297, 0.04406, 0.07938, 0.1752, 0.4018", \
+            "0.03305, 0.04416, 0.07944, 0.1755, 0.4018", \
+            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023", \
+            "0.06645, 0.0769, 0.1095, 0.193, 0.4087", \
+            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1596, 0.1785, 0.2219, 0.3028, 0.4638", \
-            "0.1889, 0.2075, 0.2512, 0.3301, 0.4886", \
-            "0.2627, 0.2815, 0.3254, 0.4068, 0.564", \
-            "0.434, 0.456, 0.507, 0.5944, 0.755", \
-            "0.5541, 0.5784, 0.6358, 0.7293, 0.8923" \
+            "0.15, 0.1672, 0.2071, 0.2796, 0.417", \
+            "0.172, 0.1886, 0.2288, 0.3015, 0.4394", \
+            "0.2328, 0.2498, 0.2907, 0.3638, 0.5018", \
+            "0.3748, 0.3945, 0.4429, 0.524, 0.6656", \
+            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03883, 0.05079, 0.086, 0.1741, 0.3808", \
-            "0.03893, 0.05082, 0.08666, 0.1754, 0.3805", \
-            "0.04053, 0.05212, 0.08693, 0.1755, 0.3807", \
-            "0.05872, 0.07058, 0.1052, 0.1884, 0.3868", \
-            "0.07574, 0.08781, 0.123, 0.2025, 0.3947" \
+            "0.04167, 0.05179, 0.08259, 0.1578, 0.333", \
+            "0.04174, 0.0518, 0.0828, 0.1582, 0.3335", \
+            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336", \
+            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445", \
+            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1257, 0.1463, 0.1904, 0.2827, 0.479", \
-            "0.1513, 0.1694, 0.2134, 0.3071, 0.5028", \
-            "0.1822, 0.2005, 0.2451, 0.3382, 0.5349", \
-            "0.2413, 0.2595, 0.3042, 0.3975, 0.5937", \
-            "0.2853, 0.3038, 0.349, 0.4426, 0.6391" \
+            "0.1442, 0.1636, 0.2018, 0.2784, 0.438", \
+            "0.1767, 0.1925, 0.231, 0.3077, 0.4669", \
+            "0.223, 0.2388, 0.2773, 0.3542, 0.5143", \
+            "0.306, 0.3219, 0.3606, 0.4375, 0.5971", \
+            "0.3661, 0.3824, 0.4217, 0.4988, 0.6584" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03179, 0.04517, 0.08859, 0.2089, 0.4912", \
-            "0.032, 0.04553, 0.08888, 0.2096, 0.491", \
-            "0.03217, 0.04559, 0.08944, 0.2096, 0.4913", \
-            "0.03227, 0.04592, 0.0904, 0.2101, 0.4914", \
-            "0.03428, 0.04769, 0.09142, 0.2112, 0.4918" \
+            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018", \
+            "0.03315, 0.0442, 0.07958, 0.1753, 0.402", \
+            "0.03326, 0.04434, 0.07954, 0.1754, 0.402", \
+            "0.03428, 0.04529, 0.08044, 0.1757, 0.4018", \
+            "0.03656, 0.04743, 0.08199, 0.1764, 0.4022" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1725, 0.1912, 0.235, 0.3165, 0.475", \
-            "0.2021, 0.2208, 0.2647, 0.3462, 0.5038", \
-            "0.2528, 0.2715, 0.3155, 0.3969, 0.5553", \
-            "0.3552, 0.374, 0.4179, 0.4994, 0.6575", \
-            "0.437, 0.4561, 0.5005, 0.5823, 0.7404" \
+            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448", \
+            "0.2066, 0.2232, 0.2634, 0.336, 0.4744", \
+            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208", \
+            "0.3421, 0.3588, 0.399, 0.4718, 0.6097", \
+            "0.4129, 0.4297, 0.4702, 0.5433, 0.6814" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03884, 0.05081, 0.08607, 0.1742, 0.3805", \
-            "0.03895, 0.05106, 0.08678, 0.1746, 0.3808", \
-            "0.03907, 0.05105, 0.08669, 0.175, 0.3807", \
-            "0.03962, 0.05167, 0.08737, 0.1751, 0.3809", \
-            "0.04185, 0.05365, 0.08875, 0.1767, 0.3811" \
+            "0.04172, 0.05182, 0.08264, 0.1579, 0.333", \
+            "0.04176, 0.05193, 0.08285, 0.1581, 0.3335", \
+            "0.04163, 0.05177, 0.08271, 0.1584, 0.3334", \
+            "0.04217, 0.05229, 0.08314, 0.1584, 0.3328", \
+            "0.04367, 0.05365, 0.0843, 0.1591, 0.3337" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.162, 0.1801, 0.2242, 0.3166, 0.5152", \
-            "0.1915, 0.2097, 0.2542, 0.3468, 0.5428", \
-            "0.2404, 0.2586, 0.3035, 0.3975, 0.5937", \
-            "0.3313, 0.3496, 0.3943, 0.4885, 0.6849", \
-            "0.3999, 0.4184, 0.4638, 0.5588, 0.7572" \
+            "0.1442, 0.1636, 0.2018, 0.2784, 0.438", \
+            "0.1767, 0.1925, 0.231, 0.3077, 0.4669", \
+            "0.223, 0.2388, 0.2773, 0.3542, 0.5143", \
+            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662", \
+            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03179, 0.04525, 0.08867, 0.2089, 0.4912", \
-            "0.03203, 0.0456, 0.08909, 0.2096, 0.4912", \
-            "0.03217, 0.04559, 0.08944, 0.2097, 0.4913", \
-            "0.03227, 0.04592, 0.0904, 0.2102, 0.4917", \
-            "0.03428, 0.04769, 0.09142, 0.2123, 0.4947" \
+            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018", \
+            "0.03315, 0.0442, 0.07958, 0.1755, 0.402", \
+            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023", \
+            "0.06645, 0.0769, 0.1095, 0.193, 0.4087", \
+            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1725, 0.1912, 0.235, 0.3165, 0.475", \
-            "0.2021, 0.2208, 0.2647, 0.3462, 0.5038", \
-            "0.2627, 0.2815, 0.3254, 0.4068, 0.564", \
-            "0.434, 0.456, 0.507, 0.5944, 0.755", \
-            "0.5541, 0.5784, 0.6358, 0.7293, 0.8923" \
+            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448", \
+            "0.2066, 0.2232, 0.2634, 0.336, 0.4744", \
+            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208", \
+            "0.3748, 0.3945, 0.4429, 0.524, 0.6656", \
+            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03884, 0.05081, 0.08607, 0.1742, 0.3808", \
-            "0.03895, 0.05106, 0.08678, 0.1754, 0.3808", \
-            "0.04053, 0.05212, 0.08693, 0.1755, 0.3807", \
-            "0.05872, 0.07058, 0.1052, 0.1884, 0.3868", \
-            "0.07574, 0.08781, 0.123, 0.2025, 0.3947" \
+            "0.04172, 0.05182, 0.08264, 0.1579, 0.333", \
+            "0.04176, 0.05193, 0.08285, 0.1582, 0.3335", \
+            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336", \
+            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445", \
+            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02421, 0.02375, 0.02419, 0.02516, 0.02565", \
-            "0.02408, 0.02342, 0.02372, 0.02445, 0.02488", \
-            "0.02675, 0.02502, 0.02432, 0.02478, 0.02522", \
-            "0.04171, 0.03673, 0.03257, 0.03103, 0.03069", \
-            "0.06088, 0.0539, 0.04598, 0.04229, 0.04075" \
+            "0.02794, 0.02699, 0.02716, 0.02801, 0.02871", \
+            "0.02799, 0.0266, 0.02656, 0.0275, 0.02791", \
+            "0.03142, 0.02884, 0.02748, 0.02764, 0.02824", \
+            "0.04985, 0.04358, 0.03716, 0.0346, 0.03394", \
+            "0.07219, 0.06401, 0.05245, 0.04688, 0.04446" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03381, 0.03532, 0.03517, 0.03594, 0.03616", \
-            "0.03655, 0.03482, 0.03476, 0.03543, 0.03563", \
-            "0.03918, 0.03658, 0.03543, 0.0358, 0.03614", \
-            "0.05528, 0.04963, 0.04406, 0.04244, 0.04221", \
-            "0.0745, 0.06728, 0.05756, 0.05359, 0.05228" \
+            "0.03677, 0.03853, 0.03756, 0.03834, 0.03868", \
+            "0.04072, 0.03802, 0.03711, 0.03785, 0.03828", \
+            "0.04371, 0.04017, 0.03799, 0.03813, 0.03865", \
+            "0.06322, 0.0564, 0.04811, 0.04531, 0.04479", \
+            "0.08537, 0.07708, 0.06358, 0.05733, 0.05522" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02424, 0.02377, 0.02419, 0.02517, 0.02566", \
-            "0.02411, 0.02344, 0.02376, 0.02446, 0.02488", \
-            "0.02675, 0.02502, 0.02432, 0.02477, 0.0252", \
-            "0.0417, 0.03673, 0.03256, 0.03102, 0.03067", \
-            "0.06087, 0.05389, 0.04596, 0.04228, 0.04073" \
+            "0.02757, 0.02658, 0.02675, 0.02761, 0.02831", \
+            "0.02759, 0.0262, 0.02618, 0.02709, 0.02751", \
+            "0.03102, 0.02844, 0.02708, 0.02723, 0.02784", \
+            "0.04944, 0.04317, 0.03675, 0.03419, 0.03352", \
+            "0.07178, 0.0636, 0.05204, 0.04646, 0.04404" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0338, 0.03537, 0.0352, 0.03596, 0.03616", \
-            "0.03658, 0.03486, 0.03478, 0.03548, 0.03568", \
-            "0.03922, 0.03661, 0.03547, 0.03583, 0.03617", \
-            "0.05531, 0.04967, 0.0441, 0.04248, 0.04224", \
-            "0.07453, 0.06732, 0.0576, 0.05363, 0.05232" \
+            "0.03706, 0.03895, 0.03798, 0.03872, 0.03907", \
+            "0.04116, 0.03842, 0.03753, 0.03826, 0.03869", \
+            "0.04412, 0.04058, 0.0384, 0.03855, 0.03906", \
+            "0.06363, 0.05682, 0.04853, 0.04574, 0.04521", \
+            "0.0858, 0.0775, 0.06401, 0.05776, 0.05565" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03265, 0.03295, 0.03319, 0.03441, 0.03494", \
-            "0.03288, 0.03223, 0.03364, 0.03392, 0.03447", \
-            "0.0362, 0.03546, 0.03592, 0.03716, 0.03716", \
-            "0.05536, 0.05464, 0.05497, 0.05607, 0.0564", \
-            "0.08488, 0.08409, 0.08443, 0.08538, 0.08587" \
+            "0.02796, 0.02704, 0.0269, 0.02806, 0.02868", \
+            "0.02761, 0.02624, 0.02626, 0.02728, 0.02738", \
+            "0.03112, 0.02893, 0.02803, 0.02844, 0.02929", \
+            "0.05435, 0.04904, 0.04438, 0.04275, 0.04246", \
+            "0.08658, 0.07921, 0.07031, 0.06637, 0.06486" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06108, 0.06382, 0.06338, 0.06432, 0.06755", \
-            "0.06648, 0.06497, 0.06536, 0.06479, 0.06542", \
-            "0.07311, 0.07107, 0.0706, 0.07176, 0.07163", \
-            "0.1028, 0.0988, 0.09615, 0.09608, 0.09648", \
-            "0.1413, 0.1359, 0.1311, 0.1299, 0.1299" \
+            "0.0528, 0.05425, 0.0528, 0.0541, 0.05504", \
+            "0.05618, 0.05352, 0.05266, 0.05353, 0.05379", \
+            "0.0599, 0.05645, 0.05466, 0.05506, 0.05563", \
+            "0.08345, 0.07756, 0.07144, 0.06978, 0.06976", \
+            "0.1153, 0.1078, 0.09736, 0.09323, 0.09208" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05048, 0.05389, 0.05689, 0.05512, 0.05111", \
-            "0.0544, 0.05382, 0.05376, 0.05483, 0.05534", \
-            "0.05845, 0.05776, 0.05822, 0.05928, 0.06017", \
-            "0.0788, 0.07808, 0.07841, 0.07908, 0.07979", \
-            "0.1076, 0.1066, 0.1067, 0.1073, 0.108" \
+            "0.04339, 0.0473, 0.04579, 0.04804, 0.04907", \
+            "0.04806, 0.04684, 0.047, 0.04789, 0.04795", \
+            "0.04973, 0.04836, 0.04842, 0.04937, 0.04972", \
+            "0.05882, 0.05723, 0.05705, 0.05782, 0.05858", \
+            "0.07236, 0.07046, 0.06984, 0.07045, 0.07115" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03654, 0.03958, 0.04027, 0.04069, 0.04082", \
-            "0.04067, 0.03889, 0.0389, 0.03986, 0.0403", \
-            "0.04397, 0.04217, 0.04196, 0.04263, 0.04268", \
-            "0.06248, 0.06051, 0.06017, 0.06082, 0.06126", \
-            "0.08962, 0.08735, 0.08665, 0.08724, 0.08768" \
+            "0.03169, 0.03566, 0.03433, 0.0356, 0.03618", \
+            "0.03766, 0.03493, 0.03416, 0.03485, 0.03538", \
+            "0.03893, 0.03613, 0.03527, 0.03605, 0.03643", \
+            "0.04748, 0.04458, 0.0435, 0.04422, 0.04486", \
+            "0.0607, 0.05758, 0.05616, 0.05673, 0.05741" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04156, 0.04342, 0.04504, 0.04476, 0.04303", \
-            "0.04364, 0.04303, 0.0437, 0.04438, 0.0449", \
-            "0.04733, 0.04661, 0.04707, 0.04822, 0.04866", \
-            "0.06708, 0.06636, 0.06669, 0.06758, 0.06809", \
-            "0.09625, 0.09536, 0.09556, 0.09635, 0.09692" \
+            "0.03567, 0.03717, 0.03634, 0.03805, 0.03887", \
+            "0.03783, 0.03654, 0.03663, 0.03759, 0.03766", \
+            "0.04043, 0.03865, 0.03823, 0.03891, 0.03951", \
+            "0.05658, 0.05314, 0.05072, 0.05028, 0.05052", \
+            "0.07947, 0.07483, 0.07007, 0.06841, 0.06801" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04881, 0.0517, 0.05182, 0.0525, 0.05418", \
-            "0.05357, 0.05193, 0.05213, 0.05233, 0.05286", \
-            "0.05854, 0.05662, 0.05628, 0.0572, 0.05715", \
-            "0.08263, 0.07965, 0.07816, 0.07845, 0.07887", \
-            "0.1155, 0.1116, 0.1089, 0.1086, 0.1088" \
+            "0.04224, 0.04496, 0.04357, 0.04485, 0.04561", \
+            "0.04692, 0.04423, 0.04341, 0.04419, 0.04459", \
+            "0.04942, 0.04629, 0.04496, 0.04556, 0.04603", \
+            "0.06547, 0.06107, 0.05747, 0.057, 0.05731", \
+            "0.08801, 0.0827, 0.07676, 0.07498, 0.07474" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004492;
-      rise_capacitance : 0.004491;
-      rise_capacitance_range (0.002671, 0.004491);
-      fall_capacitance : 0.004492;
-      fall_capacitance_range (0.002639, 0.004492);
+      capacitance : 0.00378;
+      rise_capacitance : 0.003776;
+      rise_capacitance_range (0.002856, 0.004672);
+      fall_capacitance : 0.003784;
+      fall_capacitance_range (0.002834, 0.004673);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002037");
+          values ("-0.001891");
         }
         fall_power (scalar) {
-          values ("0.002235");
+          values ("0.002114");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004522;
-      rise_capacitance : 0.004522;
-      rise_capacitance_range (0.002666, 0.004522);
-      fall_capacitance : 0.004523;
-      fall_capacitance_range (0.002634, 0.004523);
+      capacitance : 0.003781;
+      rise_capacitance : 0.003777;
+      rise_capacitance_range (0.002856, 0.004676);
+      fall_capacitance : 0.003786;
+      fall_capacitance_range (0.002834, 0.004676);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002381");
+          values ("-0.002682");
         }
         fall_power (scalar) {
-          values ("0.002572");
+          values ("0.0029");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0125;
-      rise_capacitance : 0.0125;
-      rise_capacitance_range (0.01213, 0.0125);
-      fall_capacitance : 0.0125;
-      fall_capacitance_range (0.01214, 0.0125);
+      capacitance : 0.01118;
+      rise_capacitance : 0.0112;
+      rise_capacitance_range (0.01061, 0.0121);
+      fall_capacitance : 0.01115;
+      fall_capacitance_range (0.01054, 0.01204);
       internal_power () {
         rise_power (scalar) {
-          values ("0.005594");
+          values ("-0.002518");
         }
         fall_power (scalar) {
-          values ("0.02692");
+          values ("0.01676");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 38.1024;
-    cell_leakage_power : 2175;
+    area : 27.216;
+    cell_leakage_power : 1916;
     leakage_power () {
-      value : 2281;
+      value : 2159;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2547;
+      value : 2425;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2343;
+      value : 2221;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 2190;
+      value : 1796;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1924;
+      value : 1529;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2610;
+      value : 2488;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1618;
+      value : 1222;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1884;
+      value : 1489;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2644, 0.3071, 0.4099, 0.6325, 1.115", \
-            "0.2947, 0.3379, 0.4407, 0.6628, 1.146", \
-            "0.3889, 0.4321, 0.5351, 0.7572, 1.24", \
-            "0.6968, 0.7512, 0.8652, 1.089, 1.571", \
-            "0.944, 1.012, 1.15, 1.381, 1.862" \
+            "0.2658, 0.3037, 0.393, 0.5763, 0.9681", \
+            "0.2962, 0.3344, 0.4237, 0.6071, 0.9984", \
+            "0.39, 0.4281, 0.5174, 0.7013, 1.093", \
+            "0.7007, 0.7484, 0.8491, 1.036, 1.426", \
+            "0.9523, 1.011, 1.135, 1.332, 1.721" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07895, 0.1083, 0.2099, 0.5005, 1.183", \
-            "0.07916, 0.1092, 0.2102, 0.5004, 1.183", \
-            "0.07976, 0.1092, 0.2109, 0.5004, 1.183", \
-            "0.1255, 0.1513, 0.2359, 0.5083, 1.184", \
-            "0.1789, 0.2089, 0.2856, 0.5306, 1.191" \
+            "0.0816, 0.106, 0.1871, 0.4183, 0.9673", \
+            "0.08183, 0.1063, 0.1876, 0.4187, 0.9673", \
+            "0.08186, 0.1063, 0.188, 0.4187, 0.9673", \
+            "0.1308, 0.1523, 0.2175, 0.4297, 0.9687", \
+            "0.1891, 0.2129, 0.2747, 0.4597, 0.979" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3477, 0.3962, 0.5022, 0.7034, 1.101", \
-            "0.3758, 0.4232, 0.5292, 0.7298, 1.127", \
-            "0.4633, 0.5108, 0.617, 0.8178, 1.215", \
-            "0.7803, 0.8345, 0.9488, 1.153, 1.55", \
-            "1.038, 1.103, 1.237, 1.453, 1.855" \
+            "0.3553, 0.3997, 0.4963, 0.6742, 1.018", \
+            "0.3841, 0.4268, 0.5233, 0.7007, 1.044", \
+            "0.4716, 0.5142, 0.6107, 0.7887, 1.132", \
+            "0.7937, 0.8415, 0.9452, 1.126, 1.47", \
+            "1.059, 1.116, 1.238, 1.431, 1.78" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09836, 0.1284, 0.2116, 0.4248, 0.9275", \
-            "0.09908, 0.1281, 0.2129, 0.4252, 0.9274", \
-            "0.09936, 0.1283, 0.2129, 0.4249, 0.9275", \
-            "0.1376, 0.1627, 0.2355, 0.4354, 0.9297", \
-            "0.1933, 0.2202, 0.2876, 0.4684, 0.9458" \
+            "0.1042, 0.1305, 0.2023, 0.3833, 0.8074", \
+            "0.1047, 0.1298, 0.2028, 0.3836, 0.8072", \
+            "0.1049, 0.1301, 0.2027, 0.3838, 0.8074", \
+            "0.1446, 0.1657, 0.2275, 0.3958, 0.8103", \
+            "0.2049, 0.2267, 0.2841, 0.4337, 0.8299" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.266, 0.3088, 0.4117, 0.6343, 1.117", \
-            "0.2962, 0.3394, 0.4423, 0.6644, 1.147", \
-            "0.39, 0.4332, 0.5364, 0.7585, 1.241", \
-            "0.6975, 0.7519, 0.866, 1.09, 1.572", \
-            "0.9447, 1.013, 1.151, 1.382, 1.863" \
+            "0.2653, 0.3032, 0.3924, 0.5756, 0.9674", \
+            "0.2955, 0.3336, 0.4228, 0.6062, 0.9975", \
+            "0.3896, 0.4276, 0.5168, 0.7006, 1.092", \
+            "0.7005, 0.7482, 0.8489, 1.035, 1.425", \
+            "0.9522, 1.011, 1.135, 1.332, 1.72" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07916, 0.1086, 0.21, 0.5005, 1.183", \
-            "0.07951, 0.1094, 0.2106, 0.5004, 1.183", \
-            "0.07996, 0.1093, 0.2109, 0.5005, 1.183", \
-            "0.1255, 0.1513, 0.2361, 0.5083, 1.184", \
-            "0.179, 0.2089, 0.2856, 0.5307, 1.191" \
+            "0.08152, 0.106, 0.187, 0.4183, 0.9673", \
+            "0.08175, 0.1062, 0.1875, 0.4186, 0.9673", \
+            "0.0818, 0.1062, 0.1879, 0.4187, 0.9672", \
+            "0.1308, 0.1523, 0.2175, 0.4297, 0.9687", \
+            "0.1891, 0.2129, 0.2747, 0.4597, 0.979" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3486, 0.3972, 0.5032, 0.7038, 1.102", \
-            "0.3767, 0.4241, 0.5302, 0.7308, 1.128", \
-            "0.4641, 0.5116, 0.6178, 0.8186, 1.216", \
-            "0.7809, 0.8351, 0.9495, 1.153, 1.551", \
-            "1.038, 1.104, 1.238, 1.454, 1.856" \
+            "0.3552, 0.3997, 0.4963, 0.6736, 1.018", \
+            "0.3844, 0.427, 0.5236, 0.7007, 1.044", \
+            "0.4718, 0.5144, 0.611, 0.7887, 1.132", \
+            "0.7939, 0.8416, 0.9453, 1.126, 1.47", \
+            "1.059, 1.116, 1.238, 1.431, 1.78" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09845, 0.1285, 0.2118, 0.4252, 0.9275", \
-            "0.09919, 0.1282, 0.213, 0.4252, 0.9274", \
-            "0.09943, 0.1284, 0.2131, 0.4249, 0.9275", \
-            "0.1377, 0.1627, 0.2359, 0.4355, 0.9297", \
-            "0.1934, 0.2201, 0.2876, 0.4685, 0.9459" \
+            "0.1042, 0.1305, 0.2024, 0.3833, 0.8074", \
+            "0.1048, 0.1298, 0.2028, 0.3836, 0.8072", \
+            "0.105, 0.1302, 0.2027, 0.3839, 0.8074", \
+            "0.1445, 0.1656, 0.2274, 0.3957, 0.8103", \
+            "0.2049, 0.2266, 0.2841, 0.4337, 0.83" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3893, 0.4322, 0.5352, 0.7607, 1.243", \
-            "0.4229, 0.4665, 0.5707, 0.7929, 1.276", \
-            "0.5178, 0.5614, 0.6647, 0.8869, 1.37", \
-            "0.7233, 0.7669, 0.8713, 1.094, 1.577", \
-            "0.878, 0.9216, 1.026, 1.248, 1.731" \
+            "0.267, 0.3049, 0.394, 0.577, 0.9692", \
+            "0.2992, 0.3372, 0.4266, 0.6101, 1.001", \
+            "0.3896, 0.4276, 0.5169, 0.7008, 1.092", \
+            "0.6854, 0.7304, 0.8289, 1.016, 1.407", \
+            "0.9441, 0.9982, 1.114, 1.31, 1.701" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07452, 0.1045, 0.2074, 0.4997, 1.183", \
-            "0.07482, 0.1053, 0.2086, 0.4997, 1.183", \
-            "0.07495, 0.1051, 0.2076, 0.5, 1.183", \
-            "0.07546, 0.1055, 0.2086, 0.5001, 1.183", \
-            "0.07557, 0.1056, 0.2089, 0.5005, 1.184" \
+            "0.07678, 0.1014, 0.184, 0.4172, 0.9672", \
+            "0.07695, 0.1016, 0.1846, 0.4173, 0.9671", \
+            "0.07704, 0.1017, 0.1845, 0.4175, 0.9672", \
+            "0.1069, 0.1297, 0.2042, 0.4252, 0.9687", \
+            "0.15, 0.1737, 0.2431, 0.4469, 0.9766" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.389, 0.4375, 0.5429, 0.7423, 1.138", \
-            "0.4235, 0.471, 0.577, 0.7753, 1.171", \
-            "0.5232, 0.5707, 0.6762, 0.8745, 1.27", \
-            "0.8461, 0.8965, 1.007, 1.206, 1.602", \
-            "1.143, 1.201, 1.323, 1.532, 1.93" \
+            "0.3556, 0.4006, 0.4966, 0.6721, 1.014", \
+            "0.3872, 0.43, 0.5269, 0.7032, 1.045", \
+            "0.4671, 0.5099, 0.6067, 0.7833, 1.125", \
+            "0.744, 0.791, 0.8946, 1.076, 1.418", \
+            "0.9882, 1.042, 1.159, 1.352, 1.699" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09422, 0.1227, 0.2063, 0.4211, 0.9263", \
-            "0.09447, 0.123, 0.2076, 0.4207, 0.9264", \
-            "0.09457, 0.1231, 0.2076, 0.421, 0.9265", \
-            "0.1071, 0.1348, 0.2155, 0.4238, 0.9269", \
-            "0.135, 0.1632, 0.2414, 0.4432, 0.9344" \
+            "0.09998, 0.1244, 0.1966, 0.3787, 0.8057", \
+            "0.1001, 0.1245, 0.1969, 0.379, 0.8055", \
+            "0.1001, 0.1245, 0.197, 0.379, 0.8057", \
+            "0.1247, 0.1476, 0.2152, 0.3888, 0.8086", \
+            "0.1658, 0.1886, 0.2532, 0.4174, 0.824" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2862, 0.3478, 0.4505, 0.675, 1.158", \
-            "0.3385, 0.3821, 0.4849, 0.7075, 1.19", \
-            "0.4107, 0.4544, 0.5586, 0.7811, 1.264", \
-            "0.5441, 0.5878, 0.692, 0.9147, 1.398", \
-            "0.6468, 0.6896, 0.7933, 1.017, 1.5" \
+            "0.3282, 0.3901, 0.4787, 0.662, 1.055", \
+            "0.3842, 0.4226, 0.5124, 0.6971, 1.089", \
+            "0.4798, 0.5181, 0.6079, 0.7924, 1.184", \
+            "0.6791, 0.7175, 0.8072, 0.9913, 1.383", \
+            "0.8273, 0.8659, 0.9558, 1.14, 1.531" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07448, 0.1044, 0.2071, 0.4998, 1.183", \
-            "0.07495, 0.1049, 0.2082, 0.4999, 1.183", \
-            "0.0748, 0.1051, 0.2084, 0.4999, 1.183", \
-            "0.07455, 0.1051, 0.2093, 0.5004, 1.183", \
-            "0.0742, 0.1039, 0.2094, 0.501, 1.184" \
+            "0.07699, 0.1016, 0.1842, 0.4172, 0.9671", \
+            "0.0772, 0.1016, 0.1846, 0.4175, 0.9672", \
+            "0.07714, 0.1018, 0.1847, 0.4177, 0.9671", \
+            "0.07783, 0.1023, 0.185, 0.4173, 0.967", \
+            "0.07915, 0.1035, 0.1857, 0.4175, 0.9666" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.4169, 0.4637, 0.5697, 0.77, 1.165", \
-            "0.4517, 0.4994, 0.6059, 0.8043, 1.2", \
-            "0.5465, 0.5942, 0.7009, 0.8994, 1.295", \
-            "0.7635, 0.8112, 0.9178, 1.116, 1.512", \
-            "0.942, 0.9897, 1.096, 1.295, 1.691" \
+            "0.4245, 0.4669, 0.5634, 0.7391, 1.082", \
+            "0.4594, 0.5022, 0.5991, 0.776, 1.117", \
+            "0.5517, 0.5945, 0.6914, 0.8681, 1.209", \
+            "0.749, 0.7917, 0.8883, 1.064, 1.405", \
+            "0.9047, 0.9474, 1.044, 1.221, 1.561" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09423, 0.1227, 0.2064, 0.421, 0.9263", \
-            "0.09458, 0.1229, 0.2076, 0.421, 0.9264", \
-            "0.09461, 0.1229, 0.207, 0.4209, 0.9264", \
-            "0.09483, 0.1235, 0.2073, 0.4212, 0.9266", \
-            "0.09547, 0.1237, 0.2083, 0.4212, 0.9266" \
+            "0.1, 0.1244, 0.1967, 0.3786, 0.8056", \
+            "0.1001, 0.1246, 0.197, 0.379, 0.8057", \
+            "0.1002, 0.1246, 0.197, 0.379, 0.8059", \
+            "0.1001, 0.1245, 0.1967, 0.3785, 0.8056", \
+            "0.1007, 0.1249, 0.1973, 0.3789, 0.8046" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3893, 0.4322, 0.5352, 0.7607, 1.243", \
-            "0.4229, 0.4665, 0.5707, 0.7929, 1.276", \
-            "0.5178, 0.5614, 0.6647, 0.8869, 1.37", \
-            "0.7233, 0.7669, 0.8713, 1.094, 1.577", \
-            "0.878, 0.9216, 1.026, 1.248, 1.731" \
+            "0.3282, 0.3901, 0.4787, 0.662, 1.055", \
+            "0.3842, 0.4226, 0.5124, 0.6971, 1.089", \
+            "0.4798, 0.5181, 0.6079, 0.7924, 1.184", \
+            "0.6854, 0.7304, 0.8289, 1.016, 1.407", \
+            "0.9441, 0.9982, 1.114, 1.31, 1.701" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07452, 0.1045, 0.2074, 0.4998, 1.183", \
-            "0.07495, 0.1053, 0.2086, 0.4999, 1.183", \
-            "0.07495, 0.1051, 0.2084, 0.5, 1.183", \
-            "0.07546, 0.1055, 0.2093, 0.5004, 1.183", \
-            "0.07557, 0.1056, 0.2094, 0.501, 1.184" \
+            "0.07699, 0.1016, 0.1842, 0.4172, 0.9672", \
+            "0.0772, 0.1016, 0.1846, 0.4175, 0.9672", \
+            "0.07714, 0.1018, 0.1847, 0.4177, 0.9672", \
+            "0.1069, 0.1297, 0.2042, 0.4252, 0.9687", \
+            "0.15, 0.1737, 0.2431, 0.4469, 0.9766" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.4169, 0.4637, 0.5697, 0.77, 1.165", \
-            "0.4517, 0.4994, 0.6059, 0.8043, 1.2", \
-            "0.5465, 0.5942, 0.7009, 0.8994, 1.295", \
-            "0.8461, 0.8965, 1.007, 1.206, 1.602", \
-            "1.143, 1.201, 1.323, 1.532, 1.93" \
+            "0.4245, 0.4669, 0.5634, 0.7391, 1.082", \
+            "0.4594, 0.5022, 0.5991, 0.776, 1.117", \
+            "0.5517, 0.5945, 0.6914, 0.8681, 1.209", \
+            "0.749, 0.7917, 0.8946, 1.076, 1.418", \
+            "0.9882, 1.042, 1.159, 1.352, 1.699" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09423, 0.1227, 0.2064, 0.4211, 0.9263", \
-            "0.09458, 0.123, 0.2076, 0.421, 0.9264", \
-            "0.09461, 0.1231, 0.2076, 0.421, 0.9265", \
-            "0.1071, 0.1348, 0.2155, 0.4238, 0.9269", \
-            "0.135, 0.1632, 0.2414, 0.4432, 0.9344" \
+            "0.1, 0.1244, 0.1967, 0.3787, 0.8057", \
+            "0.1001, 0.1246, 0.197, 0.379, 0.8057", \
+            "0.1002, 0.1246, 0.197, 0.379, 0.8059", \
+            "0.1247, 0.1476, 0.2152, 0.3888, 0.8086", \
+            "0.1658, 0.1886, 0.2532, 0.4174, 0.824" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01453, 0.01503, 0.01568, 0.01628, 0.01656", \
-            "0.01469, 0.01485, 0.01547, 0.01606, 0.01634", \
-            "0.01449, 0.01461, 0.01511, 0.01569, 0.01606", \
-            "0.01572, 0.01526, 0.01524, 0.01561, 0.01603", \
-            "0.01825, 0.01705, 0.01648, 0.01654, 0.01687" \
+            "0.01606, 0.01658, 0.01723, 0.01795, 0.01833", \
+            "0.01637, 0.01643, 0.01706, 0.01774, 0.01811", \
+            "0.01618, 0.01619, 0.01668, 0.01734, 0.0178", \
+            "0.0179, 0.01711, 0.0169, 0.01723, 0.0177", \
+            "0.02116, 0.01935, 0.01832, 0.01823, 0.01853" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01765, 0.02183, 0.02229, 0.02291, 0.02304", \
-            "0.02144, 0.02153, 0.0221, 0.02278, 0.02294", \
-            "0.02141, 0.02135, 0.02183, 0.02243, 0.02272", \
-            "0.02297, 0.02221, 0.02203, 0.02242, 0.02283", \
-            "0.02578, 0.02423, 0.02331, 0.02333, 0.02363" \
+            "0.01813, 0.02318, 0.0236, 0.02434, 0.02459", \
+            "0.02304, 0.02288, 0.02341, 0.02415, 0.02449", \
+            "0.02304, 0.02272, 0.0231, 0.02381, 0.02423", \
+            "0.02505, 0.02389, 0.02341, 0.02374, 0.02424", \
+            "0.02864, 0.02648, 0.02494, 0.02473, 0.02505" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01456, 0.01505, 0.0157, 0.01631, 0.01658", \
-            "0.01472, 0.01488, 0.01549, 0.01608, 0.01635", \
-            "0.01451, 0.01463, 0.01513, 0.0157, 0.01606", \
-            "0.01574, 0.01527, 0.01525, 0.01561, 0.01603", \
-            "0.01825, 0.01706, 0.01648, 0.01654, 0.01686" \
+            "0.01585, 0.01632, 0.01698, 0.0177, 0.01808", \
+            "0.01612, 0.01618, 0.01681, 0.01749, 0.01785", \
+            "0.01592, 0.01594, 0.01643, 0.01708, 0.01753", \
+            "0.01765, 0.01685, 0.01665, 0.01697, 0.01744", \
+            "0.0209, 0.01909, 0.01806, 0.01797, 0.01826" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01758, 0.02188, 0.02231, 0.02276, 0.02312", \
-            "0.02143, 0.02154, 0.02214, 0.02278, 0.02297", \
-            "0.02142, 0.02136, 0.02184, 0.02245, 0.02275", \
-            "0.02298, 0.02223, 0.02205, 0.02243, 0.02285", \
-            "0.0258, 0.02425, 0.02333, 0.02335, 0.02365" \
+            "0.01825, 0.02351, 0.02385, 0.02466, 0.02502", \
+            "0.0233, 0.02314, 0.02367, 0.0244, 0.02478", \
+            "0.0233, 0.02299, 0.02337, 0.02407, 0.0245", \
+            "0.02532, 0.02416, 0.02368, 0.02402, 0.02452", \
+            "0.02891, 0.02676, 0.02522, 0.02501, 0.02532" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0196, 0.02162, 0.02225, 0.02299, 0.02329", \
-            "0.02068, 0.02086, 0.02143, 0.02201, 0.0223", \
-            "0.0204, 0.02058, 0.02116, 0.02176, 0.02207", \
-            "0.02213, 0.02228, 0.02283, 0.02341, 0.02371", \
-            "0.02541, 0.02556, 0.02611, 0.02668, 0.02699" \
+            "0.01664, 0.01711, 0.01775, 0.0185, 0.01887", \
+            "0.0164, 0.01646, 0.017, 0.01764, 0.01802", \
+            "0.01606, 0.0161, 0.01662, 0.01737, 0.01781", \
+            "0.0178, 0.01729, 0.01729, 0.01774, 0.01824", \
+            "0.02157, 0.02028, 0.01968, 0.01979, 0.02017" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0342, 0.04066, 0.04087, 0.04143, 0.04158", \
-            "0.03997, 0.04003, 0.04051, 0.04062, 0.04142", \
-            "0.04102, 0.04092, 0.04145, 0.04202, 0.04235", \
-            "0.0444, 0.04408, 0.04434, 0.04488, 0.04527", \
-            "0.04936, 0.04858, 0.04845, 0.04886, 0.04925" \
+            "0.02867, 0.03351, 0.03403, 0.0344, 0.03401", \
+            "0.03298, 0.03284, 0.03335, 0.0338, 0.03393", \
+            "0.03293, 0.03261, 0.03305, 0.03379, 0.03426", \
+            "0.03485, 0.03396, 0.03375, 0.03424, 0.03479", \
+            "0.03875, 0.0371, 0.03613, 0.03622, 0.03667" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02968, 0.03407, 0.03525, 0.03566, 0.03575", \
-            "0.03357, 0.03384, 0.03442, 0.03545, 0.0355", \
-            "0.0335, 0.03375, 0.03458, 0.03523, 0.03546", \
-            "0.03565, 0.03583, 0.03646, 0.03706, 0.0374", \
-            "0.03915, 0.03927, 0.03981, 0.04039, 0.04077" \
+            "0.02319, 0.02948, 0.03029, 0.03068, 0.03075", \
+            "0.02904, 0.02922, 0.02987, 0.0308, 0.03212", \
+            "0.02901, 0.02909, 0.02978, 0.03042, 0.03085", \
+            "0.02976, 0.0298, 0.03035, 0.03106, 0.03151", \
+            "0.0312, 0.03118, 0.03165, 0.03232, 0.03278" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01876, 0.02536, 0.02588, 0.02671, 0.02701", \
-            "0.02445, 0.02447, 0.02508, 0.0257, 0.02601", \
-            "0.02431, 0.02424, 0.02473, 0.02535, 0.02566", \
-            "0.02607, 0.02595, 0.02644, 0.02707, 0.02741", \
-            "0.02928, 0.02911, 0.02953, 0.03014, 0.03051" \
+            "0.01387, 0.02189, 0.02229, 0.02302, 0.0236", \
+            "0.02145, 0.02123, 0.02175, 0.02239, 0.02282", \
+            "0.02131, 0.02099, 0.02147, 0.02216, 0.02259", \
+            "0.02203, 0.02165, 0.02206, 0.02278, 0.02323", \
+            "0.02347, 0.02307, 0.02341, 0.02412, 0.02459" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02464, 0.02785, 0.02875, 0.02933, 0.02952", \
-            "0.02713, 0.02735, 0.02792, 0.02873, 0.0289", \
-            "0.02695, 0.02717, 0.02787, 0.0285, 0.02876", \
-            "0.02889, 0.02906, 0.02965, 0.03023, 0.03055", \
-            "0.03228, 0.03242, 0.03296, 0.03353, 0.03388" \
+            "0.01992, 0.0233, 0.02402, 0.02459, 0.02481", \
+            "0.02272, 0.02284, 0.02344, 0.02422, 0.02507", \
+            "0.02254, 0.02259, 0.0232, 0.0239, 0.02433", \
+            "0.02378, 0.02354, 0.02382, 0.0244, 0.02487", \
+            "0.02638, 0.02573, 0.02566, 0.02606, 0.02648" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02648, 0.03301, 0.03338, 0.03407, 0.03429", \
-            "0.03221, 0.03225, 0.03279, 0.03316, 0.03372", \
-            "0.03266, 0.03258, 0.03309, 0.03369, 0.03401", \
-            "0.03524, 0.03501, 0.03539, 0.03598, 0.03634", \
-            "0.03932, 0.03885, 0.03899, 0.0395, 0.03988" \
+            "0.02127, 0.0277, 0.02816, 0.02871, 0.0288", \
+            "0.02722, 0.02704, 0.02755, 0.02809, 0.02837", \
+            "0.02712, 0.0268, 0.02726, 0.02797, 0.02842", \
+            "0.02844, 0.0278, 0.0279, 0.02851, 0.02901", \
+            "0.03111, 0.03008, 0.02977, 0.03017, 0.03063" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004159;
-      rise_capacitance : 0.00416;
-      rise_capacitance_range (0.002509, 0.00416);
-      fall_capacitance : 0.004158;
-      fall_capacitance_range (0.002477, 0.004158);
+      capacitance : 0.003531;
+      rise_capacitance : 0.003529;
+      rise_capacitance_range (0.002695, 0.004341);
+      fall_capacitance : 0.003532;
+      fall_capacitance_range (0.002673, 0.004338);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001286");
+          values ("-0.001187");
         }
         fall_power (scalar) {
-          values ("0.001401");
+          values ("0.00132");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00419;
-      rise_capacitance : 0.004191;
-      rise_capacitance_range (0.002504, 0.004191);
-      fall_capacitance : 0.004189;
-      fall_capacitance_range (0.002471, 0.004189);
+      capacitance : 0.003532;
+      rise_capacitance : 0.003531;
+      rise_capacitance_range (0.002694, 0.004344);
+      fall_capacitance : 0.003534;
+      fall_capacitance_range (0.002672, 0.004341);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.001708");
         }
         fall_power (scalar) {
-          values ("0.001615");
+          values ("0.001835");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01164;
-      rise_capacitance : 0.01164;
-      rise_capacitance_range (0.01131, 0.01164);
-      fall_capacitance : 0.01164;
-      fall_capacitance_range (0.01131, 0.01164);
+      capacitance : 0.01053;
+      rise_capacitance : 0.01056;
+      rise_capacitance_range (0.009975, 0.01141);
+      fall_capacitance : 0.0105;
+      fall_capacitance_range (0.009906, 0.01134);
       internal_power () {
         rise_power (scalar) {
-          values ("0.003961");
+          values ("-0.001295");
         }
         fall_power (scalar) {
-          values ("0.01707");
+          values ("0.01075");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 38.1024;
-    cell_leakage_power : 424.3;
+    area : 27.216;
+    cell_leakage_power : 367.3;
     leakage_power () {
-      value : 488.2;
+      value : 441.2;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 479.8;
+      value : 433.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 481.7;
+      value : 434.7;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 376.6;
+      value : 309.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 385.7;
+      value : 317.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 473.3;
+      value : 427.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 358.8;
+      value : 291;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 350.4;
+      value : 283.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.163, 0.19, 0.2555, 0.3977, 0.7062", \
-            "0.1928, 0.2199, 0.2856, 0.4274, 0.736", \
-            "0.2845, 0.3118, 0.3774, 0.5193, 0.8279", \
-            "0.5072, 0.5454, 0.6261, 0.7716, 1.079", \
-            "0.6752, 0.7208, 0.82, 0.9753, 1.281" \
+            "0.1647, 0.1886, 0.2455, 0.3627, 0.6124", \
+            "0.1945, 0.2184, 0.2754, 0.3927, 0.6423", \
+            "0.2863, 0.3102, 0.367, 0.4844, 0.7341", \
+            "0.5134, 0.5462, 0.6183, 0.7407, 0.9895", \
+            "0.686, 0.7242, 0.8131, 0.9483, 1.196" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04871, 0.06816, 0.1342, 0.3226, 0.7646", \
-            "0.0491, 0.06862, 0.1349, 0.3227, 0.7647", \
-            "0.05275, 0.07094, 0.1362, 0.3229, 0.7647", \
-            "0.09649, 0.1155, 0.169, 0.3361, 0.7677", \
-            "0.136, 0.157, 0.2128, 0.3591, 0.7745" \
+            "0.05031, 0.06645, 0.1194, 0.2692, 0.6242", \
+            "0.05041, 0.06659, 0.1198, 0.2696, 0.6243", \
+            "0.05416, 0.069, 0.1208, 0.2699, 0.6242", \
+            "0.1018, 0.1167, 0.1594, 0.2874, 0.6289", \
+            "0.1453, 0.1608, 0.2071, 0.3178, 0.6393" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2195, 0.2535, 0.3198, 0.4419, 0.6813", \
-            "0.2499, 0.2795, 0.3458, 0.4683, 0.7069", \
-            "0.3355, 0.365, 0.4314, 0.554, 0.793", \
-            "0.574, 0.6109, 0.6895, 0.8184, 1.06", \
-            "0.751, 0.7941, 0.8882, 1.029, 1.275" \
+            "0.2248, 0.2579, 0.3187, 0.4276, 0.6354", \
+            "0.2573, 0.2838, 0.3446, 0.4535, 0.6613", \
+            "0.3428, 0.3693, 0.4299, 0.5393, 0.7474", \
+            "0.5892, 0.6212, 0.6928, 0.8085, 1.019", \
+            "0.7738, 0.8103, 0.8957, 1.024, 1.239" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06175, 0.08068, 0.1324, 0.2611, 0.5613", \
-            "0.06222, 0.08064, 0.1336, 0.2613, 0.5615", \
-            "0.06277, 0.08126, 0.1333, 0.2619, 0.5613", \
-            "0.1065, 0.1231, 0.1679, 0.2822, 0.5699", \
-            "0.1476, 0.165, 0.2115, 0.3133, 0.5852" \
+            "0.06586, 0.08233, 0.1274, 0.2372, 0.4912", \
+            "0.0663, 0.08214, 0.1275, 0.2378, 0.4915", \
+            "0.06659, 0.08257, 0.1281, 0.2379, 0.4913", \
+            "0.113, 0.1262, 0.1645, 0.2602, 0.5019", \
+            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1639, 0.1909, 0.2565, 0.3985, 0.7072", \
-            "0.1936, 0.2208, 0.2864, 0.4283, 0.7369", \
-            "0.285, 0.3123, 0.378, 0.52, 0.8285", \
-            "0.5076, 0.5458, 0.6265, 0.7721, 1.08", \
-            "0.6756, 0.7212, 0.8203, 0.9758, 1.282" \
+            "0.1644, 0.1882, 0.2451, 0.3623, 0.612", \
+            "0.1941, 0.218, 0.2749, 0.3922, 0.6417", \
+            "0.2861, 0.31, 0.3668, 0.4841, 0.7338", \
+            "0.5133, 0.5461, 0.6182, 0.7406, 0.9894", \
+            "0.6859, 0.7242, 0.813, 0.9482, 1.196" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04882, 0.06827, 0.1343, 0.3226, 0.7646", \
-            "0.04919, 0.06876, 0.135, 0.3228, 0.7647", \
-            "0.05286, 0.071, 0.1363, 0.323, 0.7647", \
-            "0.09647, 0.1155, 0.169, 0.3362, 0.7677", \
-            "0.136, 0.157, 0.2129, 0.3591, 0.7746" \
+            "0.05027, 0.06641, 0.1194, 0.2692, 0.6242", \
+            "0.05035, 0.06654, 0.1197, 0.2696, 0.6243", \
+            "0.05414, 0.06905, 0.1208, 0.2698, 0.6242", \
+            "0.1019, 0.1168, 0.1594, 0.2874, 0.6289", \
+            "0.1453, 0.1609, 0.2071, 0.3178, 0.6393" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2199, 0.2541, 0.3203, 0.4425, 0.6819", \
-            "0.2504, 0.28, 0.3463, 0.4689, 0.7075", \
-            "0.3359, 0.3654, 0.4318, 0.5544, 0.7935", \
-            "0.5744, 0.6113, 0.6899, 0.8188, 1.061", \
-            "0.7514, 0.7945, 0.8886, 1.03, 1.275" \
+            "0.2248, 0.2579, 0.3187, 0.4274, 0.6353", \
+            "0.2574, 0.284, 0.3448, 0.4535, 0.6613", \
+            "0.3429, 0.3694, 0.4301, 0.5393, 0.7474", \
+            "0.5893, 0.6213, 0.6929, 0.8087, 1.019", \
+            "0.7739, 0.8104, 0.8958, 1.024, 1.239" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06181, 0.08074, 0.1324, 0.261, 0.5614", \
-            "0.06232, 0.08067, 0.1337, 0.2613, 0.5615", \
-            "0.06283, 0.0813, 0.134, 0.262, 0.5613", \
-            "0.1065, 0.1231, 0.1678, 0.2822, 0.5699", \
-            "0.1476, 0.165, 0.2117, 0.3134, 0.5853" \
+            "0.06589, 0.08237, 0.1274, 0.2371, 0.4912", \
+            "0.06633, 0.0821, 0.1275, 0.2378, 0.4915", \
+            "0.06661, 0.08258, 0.1281, 0.2379, 0.4913", \
+            "0.113, 0.1263, 0.1645, 0.2602, 0.5019", \
+            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2395, 0.2667, 0.3324, 0.4758, 0.7868", \
-            "0.2727, 0.3003, 0.3668, 0.5103, 0.8187", \
-            "0.345, 0.3724, 0.4399, 0.5835, 0.8921", \
-            "0.4814, 0.5088, 0.5752, 0.7182, 1.027", \
-            "0.5827, 0.6101, 0.6767, 0.8196, 1.129" \
+            "0.1657, 0.1895, 0.2464, 0.3635, 0.6128", \
+            "0.1948, 0.2187, 0.2757, 0.3931, 0.6429", \
+            "0.2777, 0.3017, 0.3587, 0.4762, 0.7259", \
+            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
+            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04612, 0.06584, 0.1327, 0.3223, 0.7646", \
-            "0.04653, 0.06632, 0.1331, 0.3223, 0.7645", \
-            "0.04657, 0.06627, 0.1337, 0.3224, 0.7646", \
-            "0.04657, 0.06627, 0.1339, 0.3229, 0.7649", \
-            "0.04691, 0.06671, 0.1344, 0.3231, 0.7655" \
+            "0.04749, 0.0637, 0.1175, 0.2684, 0.6242", \
+            "0.04764, 0.06373, 0.1179, 0.2689, 0.6243", \
+            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
+            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
+            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2461, 0.2802, 0.3462, 0.4661, 0.7048", \
-            "0.2827, 0.3124, 0.3791, 0.5017, 0.7401", \
-            "0.37, 0.3997, 0.4658, 0.5867, 0.8243", \
-            "0.6204, 0.6539, 0.7271, 0.8536, 1.092", \
-            "0.8241, 0.8621, 0.9448, 1.08, 1.322" \
+            "0.2258, 0.2587, 0.3193, 0.4278, 0.634", \
+            "0.2575, 0.2841, 0.3451, 0.4541, 0.6605", \
+            "0.3302, 0.3567, 0.4176, 0.5267, 0.7333", \
+            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
+            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05955, 0.07739, 0.1292, 0.2584, 0.5602", \
-            "0.05969, 0.07756, 0.1301, 0.2584, 0.5604", \
-            "0.05978, 0.07765, 0.1301, 0.2589, 0.5602", \
-            "0.0777, 0.09538, 0.1451, 0.2688, 0.5637", \
-            "0.1007, 0.1189, 0.1684, 0.2862, 0.5738" \
+            "0.06366, 0.07904, 0.1239, 0.2339, 0.4899", \
+            "0.06372, 0.07908, 0.1241, 0.2345, 0.49", \
+            "0.06402, 0.07943, 0.1244, 0.2347, 0.49", \
+            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
+            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1877, 0.2158, 0.2811, 0.4238, 0.7332", \
-            "0.2189, 0.2462, 0.3129, 0.4549, 0.7634", \
-            "0.2674, 0.295, 0.3616, 0.5044, 0.8131", \
-            "0.3569, 0.384, 0.4506, 0.5937, 0.9025", \
-            "0.4258, 0.4531, 0.5194, 0.6628, 0.9715" \
+            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
+            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
+            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
+            "0.4541, 0.4782, 0.5355, 0.6533, 0.9032", \
+            "0.5512, 0.5757, 0.6334, 0.7513, 1.001" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04607, 0.06574, 0.1326, 0.3223, 0.7645", \
-            "0.04633, 0.06624, 0.1337, 0.3222, 0.7646", \
-            "0.04692, 0.06639, 0.1336, 0.3226, 0.7646", \
-            "0.04578, 0.06594, 0.1338, 0.3233, 0.7647", \
-            "0.04728, 0.06672, 0.1348, 0.324, 0.7651" \
+            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
+            "0.04773, 0.0639, 0.1179, 0.2689, 0.6242", \
+            "0.04796, 0.06409, 0.118, 0.2689, 0.6242", \
+            "0.04868, 0.06473, 0.1185, 0.2688, 0.624", \
+            "0.05061, 0.06647, 0.1197, 0.2694, 0.6242" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2654, 0.2948, 0.3611, 0.4828, 0.7229", \
-            "0.2992, 0.3289, 0.3954, 0.517, 0.7546", \
-            "0.3718, 0.4015, 0.4684, 0.5905, 0.8281", \
-            "0.5214, 0.5511, 0.6178, 0.7398, 0.9774", \
-            "0.6425, 0.6723, 0.7391, 0.8612, 1.099" \
+            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
+            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
+            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
+            "0.507, 0.5335, 0.5944, 0.7034, 0.9094", \
+            "0.6109, 0.6375, 0.6985, 0.8077, 1.014" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05955, 0.07755, 0.129, 0.2583, 0.5602", \
-            "0.05974, 0.07786, 0.1296, 0.2588, 0.5604", \
-            "0.0597, 0.07784, 0.1302, 0.2585, 0.5604", \
-            "0.06007, 0.07796, 0.1297, 0.2588, 0.5603", \
-            "0.0611, 0.079, 0.1307, 0.2591, 0.5605" \
+            "0.06369, 0.07908, 0.1239, 0.234, 0.4897", \
+            "0.06379, 0.07918, 0.1242, 0.2346, 0.4898", \
+            "0.06381, 0.07918, 0.1242, 0.2342, 0.4901", \
+            "0.06386, 0.07921, 0.1242, 0.2342, 0.4892", \
+            "0.06456, 0.07991, 0.1248, 0.2349, 0.4896" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2395, 0.2667, 0.3324, 0.4758, 0.7868", \
-            "0.2727, 0.3003, 0.3668, 0.5103, 0.8187", \
-            "0.345, 0.3724, 0.4399, 0.5835, 0.8921", \
-            "0.4814, 0.5088, 0.5752, 0.7182, 1.027", \
-            "0.5827, 0.6101, 0.6767, 0.8196, 1.129" \
+            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
+            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
+            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
+            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
+            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04612, 0.06584, 0.1327, 0.3223, 0.7646", \
-            "0.04653, 0.06632, 0.1337, 0.3223, 0.7646", \
-            "0.04692, 0.06639, 0.1337, 0.3226, 0.7646", \
-            "0.04657, 0.06627, 0.1339, 0.3233, 0.7649", \
-            "0.04728, 0.06672, 0.1348, 0.324, 0.7655" \
+            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
+            "0.04773, 0.0639, 0.1179, 0.2689, 0.6243", \
+            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
+            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
+            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2654, 0.2948, 0.3611, 0.4828, 0.7229", \
-            "0.2992, 0.3289, 0.3954, 0.517, 0.7546", \
-            "0.3718, 0.4015, 0.4684, 0.5905, 0.8281", \
-            "0.6204, 0.6539, 0.7271, 0.8536, 1.092", \
-            "0.8241, 0.8621, 0.9448, 1.08, 1.322" \
+            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
+            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
+            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
+            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
+            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05955, 0.07755, 0.1292, 0.2584, 0.5602", \
-            "0.05974, 0.07786, 0.1301, 0.2588, 0.5604", \
-            "0.05978, 0.07784, 0.1302, 0.2589, 0.5604", \
-            "0.0777, 0.09538, 0.1451, 0.2688, 0.5637", \
-            "0.1007, 0.1189, 0.1684, 0.2862, 0.5738" \
+            "0.06369, 0.07908, 0.1239, 0.234, 0.4899", \
+            "0.06379, 0.07918, 0.1242, 0.2346, 0.49", \
+            "0.06402, 0.07943, 0.1244, 0.2347, 0.4901", \
+            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
+            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01689, 0.01876, 0.01956, 0.0203, 0.02078", \
-            "0.01845, 0.01851, 0.01924, 0.01992, 0.02031", \
-            "0.01857, 0.01839, 0.01876, 0.01939, 0.01993", \
-            "0.02295, 0.02125, 0.02044, 0.02051, 0.02092", \
-            "0.02948, 0.02631, 0.0242, 0.02356, 0.02364" \
+            "0.01842, 0.02094, 0.02162, 0.02257, 0.02307", \
+            "0.02081, 0.02066, 0.02134, 0.02221, 0.02266", \
+            "0.02107, 0.02064, 0.02089, 0.02162, 0.02222", \
+            "0.02688, 0.02436, 0.02292, 0.02279, 0.02316", \
+            "0.0349, 0.03065, 0.02718, 0.02605, 0.02595" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01545, 0.0276, 0.02813, 0.02879, 0.02877", \
-            "0.02748, 0.02715, 0.02776, 0.0286, 0.0286", \
-            "0.02774, 0.02714, 0.02743, 0.02811, 0.02849", \
-            "0.03301, 0.03063, 0.02935, 0.02941, 0.02982", \
-            "0.03996, 0.03622, 0.03323, 0.03248, 0.0326" \
+            "0.0152, 0.0296, 0.02979, 0.03069, 0.03095", \
+            "0.02992, 0.02907, 0.02946, 0.03033, 0.0309", \
+            "0.03022, 0.0291, 0.02912, 0.02988, 0.03043", \
+            "0.03689, 0.03367, 0.03145, 0.03123, 0.03165", \
+            "0.04534, 0.04062, 0.03592, 0.03454, 0.03447" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01688, 0.01878, 0.01958, 0.02032, 0.02081", \
-            "0.01848, 0.01853, 0.01926, 0.01994, 0.02032", \
-            "0.01859, 0.0184, 0.01877, 0.0194, 0.01993", \
-            "0.02295, 0.02126, 0.02044, 0.02051, 0.02091", \
-            "0.02948, 0.02631, 0.0242, 0.02356, 0.02363" \
+            "0.01828, 0.02062, 0.02131, 0.02225, 0.02275", \
+            "0.02049, 0.02035, 0.02102, 0.0219, 0.02234", \
+            "0.02075, 0.02032, 0.02057, 0.0213, 0.02189", \
+            "0.02656, 0.02404, 0.0226, 0.02246, 0.02282", \
+            "0.03458, 0.03033, 0.02685, 0.02572, 0.02561" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01529, 0.02764, 0.02816, 0.02877, 0.02882", \
-            "0.02749, 0.02717, 0.02781, 0.02862, 0.02867", \
-            "0.02776, 0.02715, 0.02747, 0.02814, 0.02853", \
-            "0.03303, 0.03065, 0.02938, 0.02943, 0.02984", \
-            "0.03999, 0.03625, 0.03325, 0.03251, 0.03262" \
+            "0.01527, 0.02992, 0.03015, 0.031, 0.03136", \
+            "0.03024, 0.02944, 0.0298, 0.03067, 0.03119", \
+            "0.03054, 0.02943, 0.02944, 0.03022, 0.03078", \
+            "0.03723, 0.03401, 0.0318, 0.03157, 0.03199", \
+            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01732, 0.02657, 0.02737, 0.0281, 0.02859", \
-            "0.02555, 0.02564, 0.02637, 0.02694, 0.02735", \
-            "0.02595, 0.02601, 0.02671, 0.0277, 0.02808", \
-            "0.03131, 0.03138, 0.03208, 0.03301, 0.0334", \
-            "0.0402, 0.04027, 0.04096, 0.04172, 0.04211" \
+            "0.01891, 0.0213, 0.02197, 0.02293, 0.02315", \
+            "0.02057, 0.02044, 0.02106, 0.02216, 0.02238", \
+            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216", \
+            "0.02712, 0.02528, 0.02442, 0.02456, 0.02504", \
+            "0.03757, 0.03412, 0.03176, 0.03112, 0.03125" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03148, 0.05043, 0.05148, 0.05198, 0.04536", \
-            "0.05106, 0.05081, 0.05125, 0.05215, 0.05184", \
-            "0.05334, 0.05288, 0.05339, 0.05411, 0.05442", \
-            "0.06254, 0.06121, 0.06095, 0.06148, 0.06195", \
-            "0.07557, 0.07326, 0.07215, 0.07243, 0.07277" \
+            "0.02799, 0.04235, 0.04262, 0.04352, 0.04492", \
+            "0.04236, 0.04151, 0.04182, 0.04279, 0.04336", \
+            "0.04281, 0.04171, 0.04182, 0.04268, 0.0434", \
+            "0.04964, 0.04702, 0.04566, 0.04582, 0.04639", \
+            "0.06025, 0.05634, 0.05313, 0.05244, 0.05268" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04273, 0.04325, 0.04398, 0.04464, 0.03654", \
-            "0.04206, 0.0421, 0.04316, 0.04343, 0.04478", \
-            "0.04312, 0.04327, 0.04392, 0.04471, 0.04508", \
-            "0.04927, 0.04936, 0.05001, 0.05076, 0.05133", \
-            "0.05856, 0.05855, 0.05914, 0.05986, 0.06024" \
+            "0.03662, 0.03773, 0.0379, 0.03888, 0.04276", \
+            "0.0364, 0.03661, 0.03746, 0.03847, 0.03933", \
+            "0.0371, 0.03697, 0.03761, 0.03848, 0.03938", \
+            "0.03958, 0.03935, 0.03988, 0.04076, 0.04137", \
+            "0.04371, 0.04338, 0.04374, 0.04453, 0.04518" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0313, 0.03157, 0.03221, 0.03316, 0.03328", \
-            "0.03074, 0.03051, 0.03089, 0.03162, 0.03201", \
-            "0.03144, 0.03098, 0.03169, 0.03278, 0.03319", \
-            "0.03676, 0.03621, 0.03671, 0.03737, 0.03782", \
-            "0.04531, 0.04467, 0.04498, 0.04574, 0.04623" \
+            "0.02758, 0.02767, 0.0279, 0.02886, 0.02923", \
+            "0.0275, 0.02677, 0.0271, 0.02799, 0.0286", \
+            "0.02785, 0.02684, 0.02715, 0.0281, 0.0287", \
+            "0.03014, 0.02908, 0.02931, 0.0302, 0.03076", \
+            "0.03412, 0.03301, 0.03312, 0.03395, 0.03457" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03002, 0.03491, 0.03568, 0.03637, 0.03257", \
-            "0.03381, 0.03387, 0.03476, 0.03518, 0.03607", \
-            "0.03453, 0.03464, 0.03531, 0.0362, 0.03658", \
-            "0.04029, 0.04037, 0.04104, 0.04188, 0.04236", \
-            "0.04938, 0.04941, 0.05005, 0.05079, 0.05117" \
+            "0.02776, 0.02951, 0.02994, 0.0309, 0.03296", \
+            "0.02848, 0.02852, 0.02926, 0.03032, 0.03086", \
+            "0.02895, 0.02872, 0.02922, 0.03007, 0.03077", \
+            "0.03335, 0.03231, 0.03215, 0.03266, 0.0332", \
+            "0.04064, 0.03875, 0.03775, 0.03783, 0.03821" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03139, 0.041, 0.04185, 0.04257, 0.03932", \
-            "0.0409, 0.04066, 0.04107, 0.04189, 0.04192", \
-            "0.04239, 0.04193, 0.04254, 0.04345, 0.0438", \
-            "0.04965, 0.04871, 0.04883, 0.04943, 0.04988", \
-            "0.06044, 0.05897, 0.05856, 0.05909, 0.0595" \
+            "0.02778, 0.03501, 0.03526, 0.03619, 0.03707", \
+            "0.03493, 0.03414, 0.03446, 0.03539, 0.03598", \
+            "0.03533, 0.03427, 0.03449, 0.03539, 0.03605", \
+            "0.03989, 0.03805, 0.03748, 0.03801, 0.03858", \
+            "0.04719, 0.04467, 0.04312, 0.0432, 0.04362" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00432;
-      rise_capacitance : 0.00432;
-      rise_capacitance_range (0.002585, 0.00432);
-      fall_capacitance : 0.00432;
-      fall_capacitance_range (0.002551, 0.00432);
+      capacitance : 0.00365;
+      rise_capacitance : 0.003647;
+      rise_capacitance_range (0.00277, 0.004501);
+      fall_capacitance : 0.003653;
+      fall_capacitance_range (0.002746, 0.004501);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001631");
+          values ("-0.00151");
         }
         fall_power (scalar) {
-          values ("0.001776");
+          values ("0.001677");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004351;
-      rise_capacitance : 0.004351;
-      rise_capacitance_range (0.002579, 0.004351);
-      fall_capacitance : 0.004351;
-      fall_capacitance_range (0.002545, 0.004351);
+      capacitance : 0.003651;
+      rise_capacitance : 0.003649;
+      rise_capacitance_range (0.00277, 0.004504);
+      fall_capacitance : 0.003654;
+      fall_capacitance_range (0.002746, 0.004504);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001913");
+          values ("-0.002162");
         }
         fall_power (scalar) {
-          values ("0.002053");
+          values ("0.002324");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01205;
-      rise_capacitance : 0.01205;
-      rise_capacitance_range (0.0117, 0.01205);
-      fall_capacitance : 0.01205;
-      fall_capacitance_range (0.0117, 0.01205);
+      capacitance : 0.01084;
+      rise_capacitance : 0.01086;
+      rise_capacitance_range (0.01027, 0.01174);
+      fall_capacitance : 0.01081;
+      fall_capacitance_range (0.0102, 0.01167);
       internal_power () {
         rise_power (scalar) {
-          values ("0.004509");
+          values ("-0.001928");
         }
         fall_power (scalar) {
-          values ("0.02134");
+          values ("0.01341");
         }
       }
     }

@@ -276,9 +276,9 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.004237;
-      rise_capacitance : 0.004237;
+      rise_capacitance : 0.004236;
       rise_capacitance_range (0.004236, 0.004237);
-      fall_capacitance : 0.004238;
+      fall_capacitance : 0.004237;
       fall_capacitance_range (0.004236, 0.004238);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006638;
-      rise_capacitance : 0.006637;
+      capacitance : 0.00661;
+      rise_capacitance : 0.006609;
       rise_capacitance_range (0.006581, 0.006637);
-      fall_capacitance : 0.006638;
+      fall_capacitance : 0.00661;
       fall_capacitance_range (0.006582, 0.006638);
     }
   }

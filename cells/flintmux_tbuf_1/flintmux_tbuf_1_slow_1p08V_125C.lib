@@ -275,8 +275,8 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003855;
-      rise_capacitance : 0.003855;
+      capacitance : 0.003854;
+      rise_capacitance : 0.003854;
       rise_capacitance_range (0.003853, 0.003855);
       fall_capacitance : 0.003855;
       fall_capacitance_range (0.003854, 0.003855);
@@ -292,10 +292,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006066;
-      rise_capacitance : 0.006065;
+      capacitance : 0.00604;
+      rise_capacitance : 0.00604;
       rise_capacitance_range (0.006014, 0.006065);
-      fall_capacitance : 0.006066;
+      fall_capacitance : 0.00604;
       fall_capacitance_range (0.006015, 0.006066);
     }
   }

@@ -275,10 +275,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00404;
+      capacitance : 0.004039;
       rise_capacitance : 0.004039;
       rise_capacitance_range (0.004038, 0.004039);
-      fall_capacitance : 0.00404;
+      fall_capacitance : 0.004039;
       fall_capacitance_range (0.004039, 0.00404);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00634;
-      rise_capacitance : 0.00634;
+      capacitance : 0.006312;
+      rise_capacitance : 0.006312;
       rise_capacitance_range (0.006284, 0.00634);
-      fall_capacitance : 0.006341;
+      fall_capacitance : 0.006313;
       fall_capacitance_range (0.006285, 0.006341);
     }
   }

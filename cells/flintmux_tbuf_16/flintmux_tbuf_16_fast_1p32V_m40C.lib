@@ -292,10 +292,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02738;
-      rise_capacitance : 0.02737;
+      capacitance : 0.02418;
+      rise_capacitance : 0.02418;
       rise_capacitance_range (0.02098, 0.02737);
-      fall_capacitance : 0.02738;
+      fall_capacitance : 0.02418;
       fall_capacitance_range (0.02098, 0.02738);
     }
   }

@@ -292,10 +292,10 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02456;
-      rise_capacitance : 0.02455;
+      capacitance : 0.02226;
+      rise_capacitance : 0.02225;
       rise_capacitance_range (0.01995, 0.02455);
-      fall_capacitance : 0.02456;
+      fall_capacitance : 0.02226;
       fall_capacitance_range (0.01996, 0.02456);
     }
   }

@@ -292,10 +292,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02593;
-      rise_capacitance : 0.02593;
+      capacitance : 0.02319;
+      rise_capacitance : 0.02319;
       rise_capacitance_range (0.02044, 0.02593);
-      fall_capacitance : 0.02593;
+      fall_capacitance : 0.02319;
       fall_capacitance_range (0.02045, 0.02593);
     }
   }

@@ -292,10 +292,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01137;
-      rise_capacitance : 0.01137;
+      capacitance : 0.01129;
+      rise_capacitance : 0.01129;
       rise_capacitance_range (0.01121, 0.01137);
-      fall_capacitance : 0.01138;
+      fall_capacitance : 0.0113;
       fall_capacitance_range (0.01121, 0.01138);
     }
   }

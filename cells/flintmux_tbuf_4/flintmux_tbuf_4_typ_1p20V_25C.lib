@@ -276,7 +276,7 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.009329;
-      rise_capacitance : 0.009329;
+      rise_capacitance : 0.009328;
       rise_capacitance_range (0.009328, 0.009329);
       fall_capacitance : 0.00933;
       fall_capacitance_range (0.00933, 0.00933);
@@ -292,10 +292,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0108;
-      rise_capacitance : 0.0108;
+      capacitance : 0.01072;
+      rise_capacitance : 0.01072;
       rise_capacitance_range (0.01063, 0.0108);
-      fall_capacitance : 0.0108;
+      fall_capacitance : 0.01072;
       fall_capacitance_range (0.01064, 0.0108);
     }
   }

@@ -275,10 +275,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.08685;
-      rise_capacitance : 0.0877;
+      capacitance : 0.07711;
+      rise_capacitance : 0.07808;
       rise_capacitance_range (0.06846, 0.0877);
-      fall_capacitance : 0.08599;
+      fall_capacitance : 0.07615;
       fall_capacitance_range (0.0663, 0.08599);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02738;
-      rise_capacitance : 0.02737;
+      capacitance : 0.02418;
+      rise_capacitance : 0.02418;
       rise_capacitance_range (0.02098, 0.02737);
-      fall_capacitance : 0.02738;
+      fall_capacitance : 0.02418;
       fall_capacitance_range (0.02098, 0.02738);
     }
   }

@@ -275,10 +275,10 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.07739;
-      rise_capacitance : 0.07834;
+      capacitance : 0.06844;
+      rise_capacitance : 0.06947;
       rise_capacitance_range (0.06061, 0.07834);
-      fall_capacitance : 0.07645;
+      fall_capacitance : 0.0674;
       fall_capacitance_range (0.05835, 0.07645);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02456;
-      rise_capacitance : 0.02455;
+      capacitance : 0.02226;
+      rise_capacitance : 0.02225;
       rise_capacitance_range (0.01995, 0.02455);
-      fall_capacitance : 0.02456;
+      fall_capacitance : 0.02226;
       fall_capacitance_range (0.01996, 0.02456);
     }
   }

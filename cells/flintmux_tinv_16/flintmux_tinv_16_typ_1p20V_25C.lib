@@ -275,10 +275,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.08186;
-      rise_capacitance : 0.08282;
+      capacitance : 0.07244;
+      rise_capacitance : 0.07349;
       rise_capacitance_range (0.06416, 0.08282);
-      fall_capacitance : 0.0809;
+      fall_capacitance : 0.0714;
       fall_capacitance_range (0.06189, 0.0809);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02593;
-      rise_capacitance : 0.02593;
+      capacitance : 0.02319;
+      rise_capacitance : 0.02319;
       rise_capacitance_range (0.02044, 0.02593);
-      fall_capacitance : 0.02593;
+      fall_capacitance : 0.02319;
       fall_capacitance_range (0.02045, 0.02593);
     }
   }

@@ -275,10 +275,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01424;
-      rise_capacitance : 0.01424;
+      capacitance : 0.009866;
+      rise_capacitance : 0.009871;
       rise_capacitance_range (0.005504, 0.01424);
-      fall_capacitance : 0.01424;
+      fall_capacitance : 0.009861;
       fall_capacitance_range (0.005482, 0.01424);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01137;
-      rise_capacitance : 0.01137;
+      capacitance : 0.01129;
+      rise_capacitance : 0.01129;
       rise_capacitance_range (0.01121, 0.01137);
-      fall_capacitance : 0.01138;
+      fall_capacitance : 0.01129;
       fall_capacitance_range (0.01121, 0.01138);
     }
   }

@@ -275,10 +275,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01291;
-      rise_capacitance : 0.01291;
+      capacitance : 0.009128;
+      rise_capacitance : 0.009133;
       rise_capacitance_range (0.005354, 0.01291);
-      fall_capacitance : 0.01291;
+      fall_capacitance : 0.009123;
       fall_capacitance_range (0.005332, 0.01291);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01028;
-      rise_capacitance : 0.01028;
+      capacitance : 0.0102;
+      rise_capacitance : 0.0102;
       rise_capacitance_range (0.01013, 0.01028);
-      fall_capacitance : 0.01028;
+      fall_capacitance : 0.0102;
       fall_capacitance_range (0.01013, 0.01028);
     }
   }

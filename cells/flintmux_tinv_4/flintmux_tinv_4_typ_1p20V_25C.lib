@@ -275,10 +275,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01355;
-      rise_capacitance : 0.01355;
+      capacitance : 0.009478;
+      rise_capacitance : 0.009484;
       rise_capacitance_range (0.005414, 0.01355);
-      fall_capacitance : 0.01355;
+      fall_capacitance : 0.009473;
       fall_capacitance_range (0.005392, 0.01355);
       internal_power () {
         rise_power (scalar) {
@@ -292,10 +292,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0108;
-      rise_capacitance : 0.0108;
+      capacitance : 0.01072;
+      rise_capacitance : 0.01072;
       rise_capacitance_range (0.01063, 0.0108);
-      fall_capacitance : 0.0108;
+      fall_capacitance : 0.01072;
       fall_capacitance_range (0.01064, 0.0108);
     }
   }
