@@ -138,7 +138,9 @@ def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:
         return []
     kit = kit_lib("typ_1p20V_25C")
     name = spec.name
-    out = ["## Against the kit (typ, same slew and load; kit figures from its Liberty)", "",
+    out = ["## Against the kit (typ, same slew and load)", "",
+           "Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout "
+           "(schematic). Extracted-against-extracted comparisons are in reports/.", "",
            "| cell | area um2 | arc | rise / fall ps | input cap fF |", "|---|---|---|---|---|"]
     ours = _arcs(lib, name)
     first = next(((o, r, tt) for o, r, tt in ours if tt == "combinational"), ours[0] if ours else None)

@@ -15,8 +15,8 @@ A tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 4.20 / 4.04 |
-| TE_B | input | 5.83 / 5.60 |
+| A | input | 3.00 / 2.92 |
+| TE_B | input | 5.81 / 5.57 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -30,17 +30,19 @@ A tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 120.4 / 89.4 | 123.1 / 79.3 | 180.9 / 136.3 |
-| TE_B -> Y | three_state_enable | 115.6 / 114.6 | 123.0 / 78.3 | 171.9 / 177.1 |
-| TE_B -> Y | three_state_disable | 51.4 / 24.0 | 27.8 / 48.6 | 73.8 / 34.6 |
+| A -> Y | combinational | 120.5 / 89.5 | 122.9 / 79.2 | 181.0 / 136.5 |
+| TE_B -> Y | three_state_enable | 115.6 / 114.7 | 122.8 / 78.2 | 172.0 / 177.2 |
+| TE_B -> Y | three_state_disable | 51.3 / 24.1 | 27.6 / 48.7 | 73.8 / 34.6 |
 
 ## Power
 
 - Leakage (mean over input states): 83.9 pW typ, 401.3 pW slow. Internal energy tables are in the Liberty.
 
-## Against the kit (typ, same slew and load; kit figures from its Liberty)
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 10.89 | A -> Y | 120.4 / 89.4 | 4.20 |
+| flintmux_tinv_1 | 10.89 | A -> Y | 120.5 / 89.5 | 3.00 |
 | sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |

@@ -1,0 +1,53 @@
+# flintmux_mux2ti_1
+
+X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...).
+
+## Function
+
+| A0 | A1 | S | X |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A0 | input | 3.65 / 3.53 |
+| A1 | input | 3.65 / 3.53 |
+| S | input | 10.84 / 10.53 |
+| X | output | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 4.80 x 3.78 um = 18.14 um2 (10 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.mux.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A0 -> X | combinational | 154.2 / 187.9 | 65.1 / 65.5 | 240.2 / 290.0 |
+| A1 -> X | combinational | 153.8 / 188.0 | 65.0 / 65.6 | 239.7 / 290.0 |
+| S -> X | combinational | 210.8 / 234.0 | 63.2 / 61.8 | 329.2 / 363.6 |
+
+## Power
+
+- Leakage (mean over input states): 187.1 pW typ, 1004.0 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_mux2ti_1 | 18.14 | A0 -> X | 154.2 / 187.9 | 3.65 |
+| sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |

@@ -1,0 +1,53 @@
+# flintmux_mux2ti_4
+
+X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...).
+
+## Function
+
+| A0 | A1 | S | X |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A0 | input | 3.65 / 3.53 |
+| A1 | input | 3.65 / 3.53 |
+| S | input | 10.84 / 10.53 |
+| X | output | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 7.20 x 3.78 um = 27.22 um2 (15 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.mux.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A0 -> X | combinational | 185.7 / 249.3 | 56.4 / 72.1 | 292.3 / 383.3 |
+| A1 -> X | combinational | 185.3 / 249.4 | 56.4 / 72.1 | 291.7 / 383.4 |
+| S -> X | combinational | 240.6 / 295.7 | 53.7 / 69.5 | 370.4 / 454.5 |
+
+## Power
+
+- Leakage (mean over input states): 367.3 pW typ, 1916.0 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_mux2ti_4 | 27.22 | A0 -> X | 185.7 / 249.3 | 3.65 |
+| sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |

@@ -1,0 +1,48 @@
+# flintmux_tbuf_1
+
+Tri-state inverter (n_pre=0) or buffer (n_pre>=1), sectioned output stage.
+
+## Function
+
+| A | TE_B | Y |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | Z |
+| 1 | 0 | 1 |
+| 1 | 1 | Z |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 4.04 / 3.85 |
+| TE_B | input | 6.31 / 6.04 |
+| Y | output, tri-state | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.tristate.tristate`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> Y | combinational | 132.7 / 113.5 | 106.4 / 68.6 | 200.5 / 172.5 |
+| TE_B -> Y | three_state_enable | 105.2 / 106.6 | 107.1 / 68.8 | 155.5 / 163.3 |
+| TE_B -> Y | three_state_disable | 50.8 / 24.2 | 27.9 / 48.5 | 73.2 / 35.7 |
+
+## Power
+
+- Leakage (mean over input states): 148.6 pW typ, 755.9 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_tbuf_1 | 16.33 | A -> Y | 132.7 / 113.5 | 4.04 |
+| sg13g2_ebufn_2 | 18.14 | A -> Z | 91.7 / 84.4 | 2.62 |

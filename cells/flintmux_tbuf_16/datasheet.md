@@ -1,0 +1,48 @@
+# flintmux_tbuf_16
+
+Tri-state inverter (n_pre=0) or buffer (n_pre>=1), sectioned output stage.
+
+## Function
+
+| A | TE_B | Y |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | Z |
+| 1 | 0 | 1 |
+| 1 | 1 | Z |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 26.23 / 24.99 |
+| TE_B | input | 23.19 / 22.26 |
+| Y | output, tri-state | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 22.08 x 3.78 um = 83.46 um2 (46 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.tristate.tristate`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> Y | combinational | 102.9 / 112.1 | 30.0 / 26.8 | 151.8 / 164.1 |
+| TE_B -> Y | three_state_enable | 29.6 / 72.8 | 20.5 / 53.6 | 40.1 / 104.5 |
+| TE_B -> Y | three_state_disable | 45.9 / 6.9 | 26.4 / 40.5 | 64.4 / 11.8 |
+
+## Power
+
+- Leakage (mean over input states): 1406.0 pW typ, 6380.0 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_tbuf_16 | 83.46 | A -> Y | 102.9 / 112.1 | 26.23 |
+| sg13g2_ebufn_8 | 45.36 | A -> Z | 82.8 / 87.7 | 5.77 |

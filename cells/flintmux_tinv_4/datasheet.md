@@ -1,0 +1,48 @@
+# flintmux_tinv_4
+
+Tri-state inverter (n_pre=0) or buffer (n_pre>=1), sectioned output stage.
+
+## Function
+
+| A | TE_B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | Z |
+| 1 | 0 | 0 |
+| 1 | 1 | Z |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 9.48 / 9.13 |
+| TE_B | input | 10.72 / 10.20 |
+| Y | output, tri-state | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 5.28 x 3.78 um = 19.96 um2 (11 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.tristate.tristate`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> Y | combinational | 55.8 / 43.4 | 45.4 / 28.9 | 80.4 / 62.0 |
+| TE_B -> Y | three_state_enable | 57.6 / 88.2 | 43.2 / 27.7 | 80.9 / 129.7 |
+| TE_B -> Y | three_state_disable | 60.0 / 27.1 | 33.7 / 51.2 | 85.3 / 40.5 |
+
+## Power
+
+- Leakage (mean over input states): 232.7 pW typ, 981.2 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_tinv_4 | 19.96 | A -> Y | 55.8 / 43.4 | 9.48 |
+| sg13g2_einvn_4 | 23.59 | A -> Z | 32.2 / 22.6 | 7.96 |
