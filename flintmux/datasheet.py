@@ -126,9 +126,29 @@ def render(spec: CellSpec) -> str:
         lines.append(f"| {r} -> {o} | {tt} | {_ps(d['typ'][0])} / {_ps(d['typ'][1])} | "
                      f"{_ps(tr[0])} / {_ps(tr[1])} | {_ps(d['slow'][0])} / {_ps(d['slow'][1])} |")
     lines.append("")
+    checks = [(o, r, tt) for o, r, tt, _ in L.arcs(libs["typ"], name) if tt.startswith(("setup", "hold"))]
+    if checks:
+        lines += ["| constraint | type | typ rise / fall ps | slow rise / fall ps |", "|---|---|---|---|"]
+        for o, r, tt in dict.fromkeys(checks):
+            v = {c: tuple(L.delay(libs[c], name, o, r, k, SLEW_NS, SLEW_NS, tt)
+                          for k in ("rise_constraint", "fall_constraint")) for c, _ in CORNERS}
+            lines.append(f"| {o} vs {r} | {tt} | {_ps(v['typ'][0])} / {_ps(v['typ'][1])} | "
+                         f"{_ps(v['slow'][0])} / {_ps(v['slow'][1])} |")
+        lines.append("")
     leak = {c: float(L.cell(libs[c], name).attrs.get("cell_leakage_power", "nan")) for c, _ in CORNERS}
     lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
               f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
+    eye = spec.folder / "eye_limits.toml"
+    if eye.is_file():
+        import tomllib
+        e = tomllib.loads(eye.read_text())
+        lines += [f"## Eye (PRBS7 at {e['rate_gbps']} Gb/s, extracted, bench/eye.py; claims "
+                  "enforced by make check)", "",
+                  "| corner | DDJ ps | DCD rise/fall ps | DCD slot ps | D0/D1 mismatch ps |", "|---|---|---|---|---|"]
+        for c, _ in CORNERS:
+            lines.append(f"| {c} | <= {e[c]['ddj_ps']:g} | <= {e[c]['dcd_rf_ps']:g} | "
+                         f"<= {e[c]['dcd_slot_ps']:g} | <= {e[c]['mismatch_ps']:g} |")
+        lines += ["", "Maximum rates and the kit-built serialiser comparison: reports/eye.md.", ""]
     lines += _kit_section(spec, libs["typ"], w * h)
     return "\n".join(lines).rstrip() + "\n"
 
