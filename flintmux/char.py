@@ -272,16 +272,25 @@ def plan_arcs(spec) -> list[Arc]:
 
 
 def _plan_sequential(spec):
-    """Hook for clocked cells (CellSpec.sequential = {"clock": "CK", ...}).
-
-    To come with the first sequential cell: a Liberty ff/latch group from the spec,
-    clock-to-output arcs (rising_edge/falling_edge on the launching edges, swept over
-    clock slew x load like the combinational arcs) and setup/hold constraint tables
-    (data slew x clock slew, found by bisection on the clock-to-output push-out),
-    all in the same one-process-per-corner sweep.
-    """
-    raise FlowError(f"{spec.name}: sequential characterization (clock {spec.sequential.get('clock', '?')}) "
-                    "is not implemented yet; see flintmux.char._plan_sequential")
+    """Clock-to-output arcs of a clocked cell (CellSpec.sequential = {"clock": "CK",
+    "rise": "D0", "fall": "D1"}): one per launching clock edge, ``rising_edge`` (the
+    output takes the "rise" data pin) and ``falling_edge`` ("fall" data pin). `side`
+    names the data pin; `start` is the clock level before the launching edge."""
+    q = spec.sequential
+    ck = q.get("clock")
+    if not ck or ck not in spec.inputs or len(spec.outputs) != 1:
+        raise FlowError(f"{spec.name}: sequential cells need a clock input and one output "
+                        f"(sequential={q}, inputs={spec.inputs}, outputs={spec.outputs})")
+    arcs = []
+    for edge, kind, start in (("rise", "rising_edge", 0), ("fall", "falling_edge", 1)):
+        d = q.get(edge)
+        if d:
+            if d not in spec.inputs:
+                raise FlowError(f"{spec.name}: sequential data pin {d} is not an input")
+            arcs.append(Arc(spec.outputs[0], ck, {"data": d}, kind, start))
+    if not arcs:
+        raise FlowError(f"{spec.name}: sequential={q} names no launching edge (rise/fall)")
+    return arcs
 
 
 # --------------------------------------------------------------- ngspice pipe -
@@ -713,6 +722,8 @@ class Characterizer:
         return out
 
     def run(self) -> dict:
+        if self.spec.sequential:
+            return SeqCharacterizer.run_seq(self)
         t = time.monotonic()
         arcs = plan_arcs(self.spec)
         ng = Ngspice(self.deck, self.workdir, self.workdir / "ngspice.log")
@@ -728,6 +739,280 @@ class Characterizer:
                                lo=a.lo, hi=a.hi, tables=tb) for a, tb in sweeps],
                     caps=caps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
                     ntran=self.ntran, seconds=time.monotonic() - t)
+
+
+# --------------------------------------------------------------- sequential ---
+# Constraint axes (ns): constrained (data) pin slew x related (clock) pin slew, 3 x 3.
+CONSTRAINT_SLEWS = (0.0186, 0.3294, 1.263)
+LEAK_SETTLE = 10e-6      # s, leakage read this long after the last clock edge
+PUSHOUT = 0.10           # setup/hold: clock-to-output may push out by at most 10 %
+BISECT_RES = 2e-12       # s, bisection resolution of setup/hold
+CONSTRAINT_TMAX = 5e-12  # s, step limit of the setup/hold transients (edges are breakpoints)
+
+
+class SeqCharacterizer:
+    """Sweeps of a clocked cell (CellSpec.sequential), inside the Characterizer's ngspice.
+
+    Clock-to-output (``rising_edge`` launches the "rise" data pin, ``falling_edge`` the
+    "fall" one), over clock slew x output load (5 x 5, the combinational axes): one
+    transient per data value a; the data pins are static (rise pin = !a, fall pin = a);
+    the clock makes a preamble edge (launching !a or a, so the output starts at the other
+    value), then the measured falling edge (output -> a) and rising edge (output -> !a).
+    Delay clock 50 % -> output 50 %, transition 20-80 %, energy as for combinational arcs.
+
+    Setup and hold (``setup_rising``/``hold_rising`` for the rise pin, ``_falling`` for
+    the fall pin; rise_constraint / fall_constraint = data pin rising / falling), over
+    data slew x clock slew (CONSTRAINT_SLEWS, 3 x 3), at the smallest load. Definition:
+    the data edge is placed at offset x from the clock edge (50 % to 50 %; setup: data
+    x before the clock, hold: data x after it), the other data pin holds the opposite of
+    the value that must be captured so the output switches at the clock edge.
+    A point passes when the output reaches the captured value (new data for setup, old
+    data for hold) with a clock-to-output delay at most 10 % above its value with the
+    data far from the edge, and is still settled there (2 % VDD) at the end. The
+    constraint is the smallest passing x, found by bisection to 2 ps (one transient per
+    step, same ngspice process), the bracket seeded from the neighbouring table point.
+    """
+
+    @staticmethod
+    def run_seq(ch) -> dict:
+        return SeqCharacterizer(ch).run()
+
+    def __init__(self, ch):
+        self.ch, self.spec, self.vdd = ch, ch.spec, ch.vdd
+        q = self.spec.sequential
+        self.ck = q["clock"]
+        self.out = self.spec.outputs[0]
+        self.data = {e: q.get(e) for e in ("rise", "fall") if q.get(e)}
+
+    # -- one transient ---------------------------------------------------------
+    def _sources(self, levels: dict, pulses: dict) -> list[str]:
+        """Static levels for every input, then PULSE overrides {pin: (v1, v2, td, tr, pw[, per])}."""
+        cmds = [self.ch._static(p, levels.get(p, 0)) for p in self.spec.inputs]
+        for p, (v1, v2, td, tr, pw, *per) in pulses.items():
+            cmds.append(f"alter @v{p.lower()}[pulse] = [ {v1:g} {v2:g} {td:.6g} {tr:.6g} {tr:.6g} "
+                        f"{pw:.6g} {per[0] if per else 1:.6g} ]")
+        return cmds
+
+    def _loads(self, load: float) -> list[str]:
+        o = self.out.lower()
+        return [f"alter cl{o} = {load:.6g}p", f"alter rp{o} = {R_NONE:.6g}", f"alter vpr{o} dc = 0"]
+
+    # -- clock to output -------------------------------------------------------
+    def clk_q(self, ng, a: int, slew: float, load: float, est: dict) -> dict:
+        """Output after the falling clock edge -> a (k=1), after the rising edge -> !a (k=2)."""
+        vdd, o, c = self.vdd, self.out.lower(), self.ck.lower()
+        ramp = slew * 1e-9 / 0.6
+        levels = {self.data["rise"]: 1 - a, self.data["fall"]: a} if len(self.data) == 2 else {}
+        settle, tedge = est.get("settle", 400e-12), est.get("tedge", 20e-12)
+        half = 0.5 * vdd
+        for _ in range(MAX_RETRY):
+            w = ramp + settle
+            tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))
+            t1, t2 = T0 + w, T0 + 2 * w          # measured falling, rising clock edge
+            tstop = T0 + 3 * w
+            cmds = self._loads(load) + self._sources(levels, {self.ck: (0, vdd, T0, ramp, w - ramp, 2 * w)})
+            edges = [(1, t1, t2, "fall", str(a)), (2, t2, tstop, "rise", str(1 - a))]
+            m = []
+            for k, ta, tb, din, val in edges:
+                odir = "RISE" if val == "1" else "FALL"
+                lo, hi = (0.2 * vdd, 0.8 * vdd) if val == "1" else (0.8 * vdd, 0.2 * vdd)
+                m += [f"meas tran d{k} TRIG v(in_{c}) VAL={half:g} TD={ta - 1e-12:.6g} {din.upper()}=1 "
+                      f"TARG v(n_{o}) VAL={half:g} TD={ta - 1e-12:.6g} {odir}=1",
+                      f"meas tran t{k} TRIG v(n_{o}) VAL={lo:g} TD={ta - 1e-12:.6g} {odir}=1 "
+                      f"TARG v(n_{o}) VAL={hi:g} TD={ta - 1e-12:.6g} {odir}=1",
+                      f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}",
+                      f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                      f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                      f"meas tran ia{k} FIND i(vdd) AT={ta:.6g}",
+                      f"meas tran ib{k} FIND i(vdd) AT={tb - 1e-12:.6g}",
+                      f"meas tran oa{k} FIND i(vm{o}) AT={ta:.6g}",
+                      f"meas tran ob{k} FIND i(vm{o}) AT={tb - 1e-12:.6g}"]
+            r = self.ch._tran(ng, cmds, tstop, tmax, m)
+            ok, res = self.ch._judge(r, edges, w, ramp, load)
+            if ok:
+                return res
+            settle *= 2
+        raise FlowError(f"{self.spec.name} {self.ch.corner}: {self.ck}->{self.out} (data {a}) at slew {slew} ns, "
+                        f"load {load} pF did not settle (see {self.ch.workdir / 'ngspice.log'})")
+
+    def sweep_clk_q(self, ng) -> dict:
+        """{'rising_edge': {'cell_rise': 5x5 s, 'rise_transition', 'rise_power' (J), ...}, 'falling_edge': ...}"""
+        slews, loads = self.ch.slews, self.ch.loads
+        tabs = {"rising_edge": {}, "falling_edge": {}}
+        grid = {}
+        for i, s in enumerate(slews):
+            for j, c in enumerate(loads):
+                est = self.ch._estimate(grid, i, j)
+                pt = {}
+                for a in (0, 1):
+                    r = self.clk_q(ng, a, s, c, est)
+                    # k=1: falling clock edge, output -> a; k=2: rising edge, output -> !a
+                    for k, kind, val in ((1, "falling_edge", a), (2, "rising_edge", 1 - a)):
+                        tag = "rise" if val else "fall"
+                        for name, key in ((f"cell_{tag}", "d"), (f"{tag}_transition", "t"), (f"{tag}_power", "e")):
+                            tabs[kind].setdefault(name, [[None] * len(loads) for _ in slews])[i][j] = r[f"{key}{k}"]
+                        pt.setdefault("d", []).append(r[f"d{k}"])
+                        pt.setdefault("t", []).append(r[f"t{k}"])
+                grid[i, j] = {"d1": max(pt["d"]), "t1": max(pt["t"]), "t2": min(pt["t"])}
+        return {k: v for k, v in tabs.items() if (k == "rising_edge") == ("rise" in self.data) or
+                (k == "falling_edge" and "fall" in self.data)}
+
+    # -- setup / hold ------------------------------------------------------------
+    def _try(self, ng, kind, edge, dd, x, dslew, cslew, span, dref=None):
+        """One transient at offset x (s). Returns (delay or None, settled-at-captured)."""
+        vdd, o, c = self.vdd, self.out.lower(), self.ck.lower()
+        pin = self.data[edge]
+        other = self.data.get("fall" if edge == "rise" else "rise")
+        rd, rc = dslew * 1e-9 / 0.6, cslew * 1e-9 / 0.6
+        new = 1 if dd == "rise" else 0
+        cap = new if kind == "setup" else 1 - new
+        lo_x, hi_x = span
+        # clock: level before the preamble edge is the level after the measured edge
+        c0 = vdd if edge == "rise" else 0.0
+        early = max(0.0, hi_x if kind == "setup" else -lo_x) + rd
+        pw = early + 2 * rc + 400e-12                   # preamble output settles before the data edge
+        t50 = T0 + rc + pw + rc / 2                     # measured clock edge, 50 %
+        td = t50 + (-x if kind == "setup" else x) - rd / 2
+        late = max(0.0, hi_x if kind == "hold" else -lo_x) + rd
+        tstop = t50 + rc + late + 3 * (dref or 200e-12) + 300e-12
+        tmax = CONSTRAINT_TMAX
+        levels = {other: 1 - cap} if other else {}
+        cmds = self._loads(self.ch.loads[0]) + self._sources(levels, {
+            self.ck: (c0, vdd - c0, T0, rc, pw),
+            pin: ((1 - new) * vdd, new * vdd, td, rd, 1.0)})
+        odir = "RISE" if cap else "FALL"
+        m = [f"meas tran d1 TRIG v(in_{c}) VAL={0.5 * vdd:g} TD={t50 - rc:.6g} {edge.upper()}=1 "
+             f"TARG v(n_{o}) VAL={0.5 * vdd:g} TD={t50 - rc:.6g} {odir}=1",
+             f"meas tran s1 FIND v(n_{o}) AT={tstop - 1e-12:.6g}"]
+        r = self.ch._tran(ng, cmds, tstop, tmax, m)
+        ok_end = "s1" in r and abs(r["s1"] - cap * vdd) <= SETTLE_FRAC * vdd
+        return r.get("d1"), ok_end
+
+    def constraint(self, ng, kind, edge, dd, dslew, cslew, guess=None) -> float:
+        """Smallest passing offset x (s) (see the class docstring)."""
+        rd, rc = dslew * 1e-9 / 0.6, cslew * 1e-9 / 0.6
+        far = 600e-12 + rd + rc
+        span = (-far, far)
+        d_ref, end_ok = self._try(ng, kind, edge, dd, far, dslew, cslew, span)
+        if d_ref is None or not end_ok:
+            raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) does not capture "
+                            f"with {far * 1e9:.3f} ns margin (see {self.ch.workdir / 'ngspice.log'})")
+
+        def passes(x):
+            d, ok = self._try(ng, kind, edge, dd, x, dslew, cslew, span, d_ref)
+            return d is not None and ok and d <= (1 + PUSHOUT) * d_ref
+
+        if guess is not None:
+            lo, hi, step = guess - 8e-12, guess + 8e-12, 16e-12
+        else:
+            lo, hi, step = -far, far, far
+        while not passes(hi):
+            lo, hi, step = hi, hi + step, 2 * step
+            if hi > far:
+                raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
+                                f"{dslew}/{cslew} ns: no passing offset up to {far * 1e9:.3f} ns")
+        while passes(lo):
+            hi, lo, step = lo, lo - step, 2 * step
+            if lo < -far:
+                raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
+                                f"{dslew}/{cslew} ns: passes even {far * 1e9:.3f} ns on the wrong side")
+        while hi - lo > BISECT_RES:
+            mid = 0.5 * (lo + hi)
+            if passes(mid):
+                hi = mid
+            else:
+                lo = mid
+        return hi
+
+    def sweep_constraints(self, ng) -> dict:
+        """{'setup_rising': {'rise_constraint': 3x3 s, 'fall_constraint': ...}, ...} keyed by timing_type."""
+        out = {}
+        for edge in sorted(self.data):
+            for kind in ("setup", "hold"):
+                tt = f"{kind}_{'rising' if edge == 'rise' else 'falling'}"
+                for dd in ("rise", "fall"):
+                    tab = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+                    for i, ds in enumerate(CONSTRAINT_SLEWS):
+                        for j, cs in enumerate(CONSTRAINT_SLEWS):
+                            g = tab[i][j - 1] if j else (tab[i - 1][0] if i else None)
+                            tab[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, g)
+                    out.setdefault(tt, {})[f"{dd}_constraint"] = tab
+        return out
+
+    # -- pins, leakage ---------------------------------------------------------
+    def pin_caps(self, ng) -> dict:
+        """Charge drawn by each input over an edge (slew index 1) / VDD, over the other inputs'
+        static states (latch states from the DC operating point)."""
+        vdd, s = self.vdd, self.ch.slews[1]
+        ramp = s * 1e-9 / 0.6
+        res = {}
+        for pin in self.spec.inputs:
+            p = pin.lower()
+            others = [q for q in self.spec.inputs if q != pin]
+            rows = []
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                settle = 1e-9
+                for _ in range(MAX_RETRY):
+                    w = ramp + settle
+                    t1, t2 = T0, T0 + w
+                    tstop = t2 + w
+                    cmds = self._loads(self.ch.loads[0]) + self._sources(side, {pin: (0, vdd, t1, ramp, w - ramp)})
+                    m = []
+                    for k, ta, tb in ((1, t1, t2), (2, t2, tstop)):
+                        m += [f"meas tran qi{k} INTEG i(v{p}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                              f"meas tran ii{k} FIND i(v{p}) AT={tb - 1e-12:.6g}"]
+                    r = self.ch._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
+                    need = [f"{x}{k}" for x in ("qi", "ii") for k in (1, 2)]
+                    if all(n in r for n in need) and all(
+                            abs(r[f"ii{k}"]) * ramp < 0.01 * abs(r[f"qi{k}"]) + 1e-18 for k in (1, 2)):
+                        break
+                    settle *= 2
+                else:
+                    raise FlowError(f"{self.spec.name} {self.ch.corner}: capacitance of {pin} did not settle")
+                rows.append(dict(side=side, switching=True, c_rise=-r["qi1"] / vdd, c_fall=r["qi2"] / vdd))
+            res[pin] = rows
+        return res
+
+    def leakage(self, ng) -> list[tuple[dict, float]]:
+        """Static power per input state. Not a DC operating point: with the clock static one
+        latch is closed, and the operating point of a closed latch can be its metastable
+        (crowbar) one. The clock first makes one full cycle (both latches load their data),
+        then the supply current is read 10 us after the last edge (the floating nodes of the
+        clocked-inverter stacks discharge by subthreshold current: 3 ns after the edge the
+        current is still ~50x the static one, 1 us ~15 % above, 10 us within ~1 % of the
+        operating point of a non-metastable state)."""
+        out = []
+        vdd = self.vdd
+        for bits in itertools.product((0, 1), repeat=len(self.spec.inputs)):
+            vec = dict(zip(self.spec.inputs, bits))
+            c0 = vec[self.ck] * vdd
+            ramp, pw = 20e-12, 1e-9
+            tstop = T0 + 2 * ramp + pw + LEAK_SETTLE + 20e-9
+            cmds = self._loads(self.ch.loads[0]) + self._sources(vec, {self.ck: (c0, vdd - c0, T0, ramp, pw)})
+            r = self.ch._tran(ng, cmds, tstop, 10e-9, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}"])
+            if "il" not in r:
+                raise FlowError(f"{self.spec.name} {self.ch.corner}: no leakage current at {vec}")
+            out.append((vec, -r["il"] * vdd))
+        return out
+
+    def run(self) -> dict:
+        ch = self.ch
+        t = time.monotonic()
+        ng = Ngspice(ch.deck, ch.workdir, ch.workdir / "ngspice.log")
+        try:
+            clkq = self.sweep_clk_q(ng)
+            cons = self.sweep_constraints(ng)
+            caps = self.pin_caps(ng)
+            leak = self.leakage(ng)
+        finally:
+            ng.close()
+        return dict(cell=self.spec.name, corner=ch.corner, vdd=ch.vdd, temp=ch.c["temp"],
+                    drive=ch.drive, slews=list(ch.slews), loads=list(ch.loads),
+                    sequential=dict(self.spec.sequential), clk_q=clkq, constraints=cons,
+                    constraint_slews=list(CONSTRAINT_SLEWS), arcs=[],
+                    caps=caps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
+                    ntran=ch.ntran, seconds=time.monotonic() - t)
 
 
 # --------------------------------------------------------------- top level ----
@@ -775,18 +1060,12 @@ def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=
     """Characterize `specs` at `corners`; write per-cell and library .lib files under out_root."""
     from . import liberty
     t_all = time.monotonic()
-    seq = [s for s in specs if s.sequential]
-    specs = [s for s in specs if not s.sequential]
-    for s in seq:
-        if not quiet:
-            print(f"[char]  {s.name:24s} skipped: sequential cell (not characterized yet, "
-                  "see flintmux.char._plan_sequential)", flush=True)
     nets, areas = {}, {}
     for s in specs:
         t = time.monotonic()
         nets[s.name] = prepare(s)
         areas[s.name] = cell_area(s)
-        plan_arcs(s)          # fail early on a sequential cell or a bad function
+        plan_arcs(s)          # fail early on a bad function / sequential spec
         if not quiet:
             print(f"[char]  {s.name:24s} {'extract':16s} ({time.monotonic() - t:.1f}s)", flush=True)
     jobs = jobs or usable_cpus()
@@ -830,9 +1109,6 @@ def main(argv=None) -> int:
     try:
         corners = a.corner or list(CORNERS)
         specs = select(a.cells)
-        for s in specs:
-            if a.cells and s.sequential:
-                _plan_sequential(s)          # named explicitly: say why it cannot be done
         characterize(specs, corners, a.out.resolve(), a.jobs)
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)

@@ -12,7 +12,7 @@ import re
 from decimal import Decimal
 from pathlib import Path
 
-from .char import CORNERS, SLEWS, LOADS_X1, Expr, sdf_cond, when_expr
+from .char import CONSTRAINT_SLEWS, CORNERS, SLEWS, LOADS_X1, Expr, sdf_cond, when_expr
 
 SIG = 4
 
@@ -32,7 +32,8 @@ def lib_name(corner: str, cell: str | None = None) -> str:
     return f"{cell}_{corner}" if cell else f"flintmux_{corner}"
 
 
-def header(name: str, corner: str) -> str:
+def header(name: str, corner: str, constraints: bool = False) -> str:
+    """Library header; `constraints` adds the setup/hold template (libraries with a sequential cell)."""
     c = CORNERS[corner]
     v, t = c["vdd"], c["temp"]
     idx1 = ", ".join(fmt(s, 6) for s in SLEWS)
@@ -87,6 +88,16 @@ library ({name}) {{
     variable_2 : total_output_net_capacitance;
     index_1 ("{idx1}");
     index_2 ("{idx2}");
+  }}
+""" + (_CONSTRAINT_TEMPLATE if constraints else "")
+
+
+_CIDX = ", ".join(fmt(s, 6) for s in CONSTRAINT_SLEWS)
+_CONSTRAINT_TEMPLATE = f"""  lu_table_template (flintmux_constraint_3x3) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{_CIDX}");
+    index_2 ("{_CIDX}");
   }}
 """
 
@@ -178,6 +189,8 @@ def _power_block(related, tables, slews, loads, when=None) -> list[str]:
 
 
 def cell_group(spec, res, area: float) -> str:
+    if spec.sequential:
+        return seq_cell_group(spec, res, area)
     slews, loads = res["slews"], res["loads"]
     ins = list(spec.inputs)
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};"]
@@ -281,9 +294,69 @@ def _disable_edge_rises(ts: Expr, pin: str, side: dict) -> bool:
     return bool(ts({**side, pin: 1})) and not ts({**side, pin: 0})
 
 
+def seq_cell_group(spec, res, area: float) -> str:
+    """A clocked cell (flintmux.char.SeqCharacterizer): one ``ff`` group per launching edge
+    (``clocked_on`` the clock or its complement, ``next_state`` the data pin), the output
+    function selecting the flop of the current clock phase, rising_edge/falling_edge arcs
+    from the clock, setup/hold constraints on the data pins, ``clock : true`` on the clock."""
+    slews, loads, cs = res["slews"], res["loads"], res["constraint_slews"]
+    q = res["sequential"]
+    ck, out = q["clock"], spec.outputs[0]
+    ins = list(spec.inputs)
+    ffs = [(e, q[e]) for e in ("rise", "fall") if q.get(e)]
+    terms = [(f"{ck}&IQ{d}" if e == "rise" else f"!{ck}&IQ{d}") for e, d in ffs]
+    func = f"IQ{ffs[0][1]}" if len(ffs) == 1 else "|".join(f"({t})" for t in terms)
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};"]
+    leak = res["leakage"]
+    L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
+    for x in leak:
+        L += ["    leakage_power () {", f"      value : {fmt(x['pw'])};",
+              f'      when : "{when_expr(x["state"], ins)}";', "    }"]
+    L += [f"    pin ({out}) {{", '      direction : "output";', f'      function : "{func}";',
+          f"      min_capacitance : {fmt(loads[0], 6)};", f"      max_capacitance : {fmt(loads[-1], 6)};"]
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    for tt in ("rising_edge", "falling_edge"):
+        if tt in res["clk_q"]:
+            t = res["clk_q"][tt]
+            L += _timing_block(ck, tt, "non_unate", {n: t[n] for n in names}, slews, loads)
+    pw = [res["clk_q"][tt] for tt in ("rising_edge", "falling_edge") if tt in res["clk_q"]]
+    L += _power_block(ck, {n: _emean([t[n] for t in pw]) for n in ("rise_power", "fall_power")}, slews, loads)
+    L.append("    }")
+    for pin in ins:
+        rows = res["caps"][pin]
+        cr = [r["c_rise"] * 1e12 for r in rows]
+        cf = [r["c_fall"] * 1e12 for r in rows]
+        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+        L += [f"    pin ({pin}) {{", '      direction : "input";']
+        if pin == ck:
+            L.append("      clock : true;")
+        L += [f"      max_transition : {fmt(slews[-1], 6)};",
+              f"      capacitance : {fmt((mr + mf) / 2)};",
+              f"      rise_capacitance : {fmt(mr)};",
+              f"      rise_capacitance_range ({fmt(min(cr))}, {fmt(max(cr))});",
+              f"      fall_capacitance : {fmt(mf)};",
+              f"      fall_capacitance_range ({fmt(min(cf))}, {fmt(max(cf))});"]
+        for e, d in ffs:
+            if d != pin:
+                continue
+            for kind in ("setup", "hold"):
+                tt = f"{kind}_{'rising' if e == 'rise' else 'falling'}"
+                c = res["constraints"][tt]
+                L += ["      timing () {", f'        related_pin : "{ck}";', f"        timing_type : {tt};"]
+                for name in ("rise_constraint", "fall_constraint"):
+                    L += _table(name, "flintmux_constraint_3x3", cs, cs, _ns(c[name]), "        ")
+                L.append("      }")
+        L.append("    }")
+    for e, d in ffs:
+        L += [f"    ff (IQ{d},IQN{d}) {{", f'      clocked_on : "{ck if e == "rise" else "!" + ck}";',
+              f'      next_state : "{d}";', "    }"]
+    L.append("  }")
+    return "\n".join(L) + "\n"
+
+
 def cell_library(spec, res, area: float) -> str:
     name = lib_name(res["corner"], spec.name)
-    return header(name, res["corner"]) + cell_group(spec, res, area) + FOOTER
+    return header(name, res["corner"], bool(spec.sequential)) + cell_group(spec, res, area) + FOOTER
 
 
 def cell_lib_path(root: Path, cell: str, corner: str) -> Path:
@@ -297,22 +370,21 @@ def library_path(root: Path, corner: str) -> Path:
 def assemble(root: Path, corner: str) -> Path:
     """lib/flintmux_<corner>.lib from every library cell's per-cell file (sorted by name)."""
     from .library import CELLS
-    body = []
+    body, seq = [], False
     for name in sorted(CELLS):
-        if CELLS[name].sequential:
-            continue                 # not characterized yet (flintmux.char._plan_sequential)
         p = cell_lib_path(root, name, corner)
         if not p.is_file():
             print(f"[char]  warning: {p} missing; {name} left out of {lib_name(corner)}", flush=True)
             continue
         text = p.read_text()
-        h = header(lib_name(corner, name), corner)
+        seq = seq or bool(CELLS[name].sequential)
+        h = header(lib_name(corner, name), corner, bool(CELLS[name].sequential))
         if not text.startswith(h) or not text.endswith(FOOTER):
             raise ValueError(f"{p} was not written by this version of flintmux.liberty; re-run flintmux.char")
         body.append(text[len(h):-len(FOOTER)])
     out = library_path(root, corner)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(header(lib_name(corner), corner) + "".join(body) + FOOTER)
+    out.write_text(header(lib_name(corner), corner, seq) + "".join(body) + FOOTER)
     return out
 
 

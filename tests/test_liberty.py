@@ -25,11 +25,12 @@ PILOT = "flintmux_tinv_1"
 CORNERS = list(char.CORNERS)
 TYP = "typ_1p20V_25C"
 NAMES = sorted(n for n, s in CELLS.items() if not s.sequential)
+SEQ = sorted(n for n, s in CELLS.items() if s.sequential)
 REGEN = BUILD / "char" / "regen"
 CHECK = BUILD / "libcheck"
 TOLERANCE = 0.10          # re-simulated arc vs table (issue 3)
 
-FILES = ([liberty.cell_lib_path(Path(), n, c) for n in NAMES for c in CORNERS]
+FILES = ([liberty.cell_lib_path(Path(), n, c) for n in NAMES + SEQ for c in CORNERS]
          + [liberty.library_path(Path(), c) for c in CORNERS])
 
 
@@ -137,8 +138,8 @@ def run_sta(tcl: str, workdir: Path) -> str:
 # ----------------------------------------------------------------- fixtures --
 @pytest.fixture(scope="session")
 def regen():
-    """Characterize every (combinational / tri-state) cell at every corner into build/char/regen."""
-    res = char.characterize([CELLS[n] for n in NAMES], CORNERS, REGEN, quiet=True)
+    """Characterize every cell (combinational, tri-state, sequential) at every corner into build/char/regen."""
+    res = char.characterize([CELLS[n] for n in NAMES + SEQ], CORNERS, REGEN, quiet=True)
     for (n, c), t in sorted(res["times"].items()):
         if c == TYP:
             record(n, "char-typ", f"{t:.0f}s")
@@ -274,3 +275,131 @@ def halve_table_entry(text: str, spec, arc) -> str:
     cr_at = text.index("cell_rise (", rel_at)
     k = text.index(old_row, cr_at)
     return text[:k] + new_row + text[k + len(old_row):]
+
+
+# ----------------------------------------------------------- sequential cells -
+def simulate_clk_rise(spec, net: Path, slew: float, load: float, corner: str, workdir: Path) -> float:
+    """Independent single-point deck (ngspice -b, 1 ps steps) of the rising_edge arc with the
+    output rising: rise-data pin 1, fall-data pin 0; the clock starts high (fall pin latched),
+    falls (output 0), rises after 3 ns (output 1). Clock 50 % -> output 50 %, ns."""
+    q = spec.sequential
+    c = char.CORNERS[corner]
+    vdd = c["vdd"]
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    (workdir / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    shutil.copyfile(net, workdir / "dut.spice")
+    ports = re.search(rf"^\.subckt\s+{spec.name}\s+(.*)$", net.read_text(), re.M | re.I).group(1).split()
+    ramp = slew / 0.6
+    tf, tr = 0.2, 3.2                      # ns: clock fall start, clock rise start
+    level = {q["rise"]: vdd, q["fall"]: 0}
+    nodes, lines = [], [f"* independent check {spec.name} {q['clock']} rise -> {spec.outputs[0]} rise",
+                        f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
+                        f".temp {c['temp']}", f"Vdd vdd 0 {vdd}"]
+    for p in ports:
+        if p == q["clock"]:
+            nodes.append("ck")
+            lines.append(f"Vck ck 0 PWL(0 {vdd} {tf}n {vdd} {tf + ramp:.6f}n 0 {tr}n 0 {tr + ramp:.6f}n {vdd})")
+        elif p in spec.inputs:
+            nodes.append(f"i_{p}")
+            lines.append(f"V_{p} i_{p} 0 {level[p]}")
+        elif p in spec.outputs:
+            nodes.append("y")
+            lines.append(f"Cy y 0 {load}p")
+        elif p.lower() in ("vdd", "vpwr"):
+            nodes.append("vdd")
+        else:
+            nodes.append("0")
+    lines += [f"X0 {' '.join(nodes)} {spec.name}", f".tran 1p {tr + ramp + 4:.6f}n",
+              f".meas tran d0 TRIG v(ck) VAL={vdd / 2} TD={tr}n RISE=1 TARG v(y) VAL={vdd / 2} TD={tr}n RISE=1",
+              ".end"]
+    (workdir / "check.cir").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "check.cir"], capture_output=True, text=True, cwd=workdir, env=env)
+    (workdir / "check.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^d0\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
+    assert m, f"independent deck failed, see {workdir / 'check.log'}"
+    return float(m.group(1)) * 1e9
+
+
+@pytest.mark.parametrize("name", SEQ)
+def test_sequential_clock_arc_resimulated_within_10_percent(name):
+    spec = CELLS[name]
+    slew, load = char.SLEWS[2], char.loads_for(spec)[2]
+    gds = build_cell(spec, CHECK / "gds")
+    net = extract(name, gds, CHECK / name / "ext")
+    sim = simulate_clk_rise(spec, net, slew, load, TYP, CHECK / name / "sim")
+    text = liberty.cell_lib_path(ROOT, name, TYP).read_text()
+    i1, i2, rows = liberty.read_table(text, name, spec.outputs[0], spec.sequential["clock"], "cell_rise",
+                                      timing_type="rising_edge")
+    tab = liberty.interpolate(i1, i2, rows, slew, load)
+    rel = abs(tab - sim) / sim
+    record(name, "lib-arc", f"{rel * 100:.1f}%")
+    assert rel <= TOLERANCE, (f"{name} CK rise -> Y rise at {slew} ns / {load} pF: table {tab:.4f} ns, "
+                              f"independent simulation {sim:.4f} ns ({rel * 100:.1f} % > 10 %)")
+
+
+@pytest.mark.parametrize("name", SEQ)
+def test_opensta_times_sequential_cell(name):
+    """A kit flop drives each data pin, the cell's output goes to a port: OpenSTA must see
+    the data pins as timing endpoints (setup and hold checks against the right clock edge,
+    with our constraint values) and the clock -> output arc as a path startpoint with our
+    table's delay."""
+    spec = CELLS[name]
+    q = spec.sequential
+    ck, out, d_r, d_f = q["clock"], spec.outputs[0], q["rise"], q["fall"]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    ours = liberty.library_path(ROOT, TYP)
+    v = ("module top (clk, a, b, y);\n  input clk, a, b;\n  output y;\n  wire qa, qb;\n"
+         "  sg13g2_dfrbpq_1 fa (.CLK(clk), .D(a), .RESET_B(1'b1), .Q(qa));\n"
+         "  sg13g2_dfrbpq_1 fb (.CLK(clk), .D(b), .RESET_B(1'b1), .Q(qb));\n"
+         f"  {name} u0 (.{ck}(clk), .{d_r}(qa), .{d_f}(qb), .{out}(y));\nendmodule\n")
+    wd = CHECK / "sta_seq" / name
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "top.v").write_text(v)
+    tcl = [f"read_liberty {kit}", f"read_liberty {ours}", "read_verilog top.v", "link_design top",
+           "create_clock -name clk -period 4 [get_ports clk]", "set_input_transition 0.05 [all_inputs]",
+           "set_clock_transition 0.05 [get_clocks clk]",
+           "set_input_delay 0 -clock clk [get_ports {a b}]", "set_output_delay 0 -clock clk [get_ports y]",
+           "set_load 0.01 [get_ports y]",
+           f"report_checks -to u0/{d_r} -format full -digits 5",
+           f"report_checks -to u0/{d_r} -path_delay min -format full -digits 5",
+           f"report_checks -to u0/{d_f} -format full -digits 5",
+           f"report_checks -to u0/{d_f} -path_delay min -format full -digits 5",
+           f"report_checks -through [get_pins u0/{out}] -rise_to [get_ports y] "
+           "-digits 5"]
+    out_txt = run_sta("\n".join(tcl) + "\n", wd)
+    parts = [x for x in re.split(r"(?=^Startpoint: )", out_txt, flags=re.M) if x.startswith("Startpoint")]
+    assert len(parts) == 5, f"OpenSTA reported {len(parts)} of 5 paths (see {wd / 'sta.log'})"
+    edge = {d_r: "rising", d_f: "falling"}
+    text = ours.read_text()
+    for k, (pin, setup) in enumerate(((d_r, True), (d_r, False), (d_f, True), (d_f, False))):
+        part = parts[k]
+        assert re.search(rf"^Endpoint: u0 \({edge[pin]} edge-triggered flip-flop clocked by clk\)", part, re.M), \
+            f"{pin} is not a {edge[pin]}-edge timing endpoint:\n{part[:400]}"
+        lab = "library setup time" if setup else "library hold time"
+        m = re.search(rf"^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+{lab}", part, re.M)
+        assert m, f"no {lab} at u0/{pin} (see {wd / 'sta.log'})"
+        # OpenSTA's value lies within the constraint table's range (both data edges)
+        tt = f"{'setup' if setup else 'hold'}_{edge[pin]}"
+        vals = []
+        for tab in ("rise_constraint", "fall_constraint"):
+            _, _, rows = liberty.read_table(text, name, pin, ck, tab, timing_type=tt)
+            vals += [x for row in rows for x in row]
+        # OpenSTA prints the setup time negated, the hold time as is; either lies within
+        # the range of the pin's constraint tables (rise and fall data edges)
+        got = -float(m.group(1)) if setup else float(m.group(1))
+        assert min(vals) - 1e-4 <= got <= max(vals) + 1e-4, \
+            f"{lab} {got} ns is outside the {tt} tables of {pin} ({min(vals)} .. {max(vals)})"
+    last = parts[4]
+    st = re.search(r"^Startpoint: u0 \((rising|falling) edge-triggered flip-flop clocked by clk\)", last, re.M)
+    assert st, f"the path through u0/{out} does not start at the cell's clock:\n{last[:400]}"
+    m = re.search(rf"^\s*(-?[0-9.]+)\s+[0-9.]+\s+\^\s+u0/{out} \({name}\)", last, re.M)
+    assert m, f"no u0/{out} rise after the clock in the path (see {wd / 'sta.log'})"
+    i1, i2, rows = liberty.read_table(text, name, out, ck, "cell_rise", timing_type=f"{st.group(1)}_edge")
+    want = liberty.interpolate(i1, i2, rows, 0.05, 0.01)
+    got = float(m.group(1))
+    assert abs(got - want) <= 0.01 * want + 5e-4, f"OpenSTA {ck}->{out} rise {got} ns, table {want:.5f} ns"

@@ -1,0 +1,347 @@
+/* flintmux_sermux_1_fast_1p32V_m40C: flintmux transmit cells, IHP SG13G2.
+   Characterized by flintmux.char from Magic-extracted (C) layout netlists with
+   ngspice and the kit models (mos_ff, 1.32 V, -40 C). Post-layout figures.
+   Generated file: edit flintmux/char.py or flintmux/liberty.py, not this. */
+library (flintmux_sermux_1_fast_1p32V_m40C) {
+  comment : "flintmux fast_1p32V_m40C: post-layout, own ngspice characterization";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : -40;
+  nom_voltage : 1.32;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (flintmux_sermux_1_fast_1p32V_m40C) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  default_operating_conditions : flintmux_sermux_1_fast_1p32V_m40C;
+  lu_table_template (flintmux_delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+  }
+  power_lut_template (flintmux_power_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+  }
+  lu_table_template (flintmux_constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  cell (flintmux_sermux_1) {
+    area : 48.9888;
+    cell_leakage_power : 1116;
+    leakage_power () {
+      value : 1381;
+      when : "!D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 986.3;
+      when : "!D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 1283;
+      when : "!D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 879.9;
+      when : "!D0&D1&CK";
+    }
+    leakage_power () {
+      value : 1275;
+      when : "D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 886;
+      when : "D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 1319;
+      when : "D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 922.2;
+      when : "D0&D1&CK";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(CK&IQD0)|(!CK&IQD1)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.15;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.08229, 0.09389, 0.1254, 0.1974, 0.3549", \
+            "0.1044, 0.1159, 0.1474, 0.2196, 0.3773", \
+            "0.154, 0.167, 0.2005, 0.2737, 0.4322", \
+            "0.2567, 0.2744, 0.3165, 0.3937, 0.5527", \
+            "0.3363, 0.3573, 0.4084, 0.4939, 0.6562" \
+          );
+        }
+        rise_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.02218, 0.03165, 0.06683, 0.1664, 0.396", \
+            "0.02225, 0.03179, 0.06709, 0.1666, 0.3961", \
+            "0.02824, 0.03767, 0.07104, 0.1683, 0.3969", \
+            "0.0468, 0.05765, 0.08862, 0.1768, 0.4005", \
+            "0.06415, 0.07653, 0.1101, 0.1923, 0.4092" \
+          );
+        }
+        cell_fall (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.1296, 0.1418, 0.1725, 0.2361, 0.3694", \
+            "0.1589, 0.1709, 0.2018, 0.2654, 0.3978", \
+            "0.2099, 0.2219, 0.2527, 0.3163, 0.45", \
+            "0.3097, 0.3218, 0.353, 0.4169, 0.5504", \
+            "0.3874, 0.4001, 0.4321, 0.4966, 0.6302" \
+          );
+        }
+        fall_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.02401, 0.03271, 0.06145, 0.1384, 0.3186", \
+            "0.02406, 0.03278, 0.06165, 0.1387, 0.3187", \
+            "0.02401, 0.03272, 0.06128, 0.1384, 0.319", \
+            "0.02532, 0.03396, 0.06231, 0.1387, 0.3185", \
+            "0.02759, 0.03617, 0.06419, 0.1397, 0.3189" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.1177, 0.1293, 0.1606, 0.2326, 0.3904", \
+            "0.147, 0.1584, 0.1899, 0.2619, 0.4196", \
+            "0.1955, 0.2069, 0.2384, 0.3104, 0.4693", \
+            "0.2765, 0.2883, 0.3202, 0.3925, 0.551", \
+            "0.3285, 0.341, 0.3736, 0.4462, 0.6047" \
+          );
+        }
+        rise_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.02182, 0.03141, 0.06679, 0.1664, 0.396", \
+            "0.02186, 0.03153, 0.06686, 0.1666, 0.3965", \
+            "0.0222, 0.03179, 0.06684, 0.1663, 0.3965", \
+            "0.02392, 0.03333, 0.06799, 0.1667, 0.3963", \
+            "0.02635, 0.03564, 0.0695, 0.1673, 0.3963" \
+          );
+        }
+        cell_fall (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.0984, 0.1106, 0.1415, 0.2049, 0.3378", \
+            "0.1186, 0.1306, 0.1615, 0.2253, 0.3587", \
+            "0.1655, 0.1788, 0.212, 0.2776, 0.4115", \
+            "0.262, 0.279, 0.3199, 0.3915, 0.5276", \
+            "0.335, 0.3549, 0.4034, 0.4836, 0.6251" \
+          );
+        }
+        fall_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.02421, 0.03283, 0.06147, 0.1384, 0.3187", \
+            "0.02419, 0.03293, 0.06166, 0.1387, 0.319", \
+            "0.02989, 0.0386, 0.06647, 0.1415, 0.3196", \
+            "0.04723, 0.05678, 0.084, 0.1536, 0.3261", \
+            "0.06392, 0.07454, 0.1037, 0.1705, 0.3378" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (flintmux_power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03785, 0.03805, 0.03862, 0.03823, 0.03968", \
+            "0.03604, 0.03613, 0.03648, 0.03686, 0.03866", \
+            "0.03932, 0.03933, 0.03966, 0.04004, 0.04019", \
+            "0.06321, 0.06223, 0.06283, 0.06312, 0.0633", \
+            "0.09915, 0.09876, 0.09869, 0.09855, 0.09867" \
+          );
+        }
+        fall_power (flintmux_power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03654, 0.03677, 0.03733, 0.03697, 0.03797", \
+            "0.03469, 0.03476, 0.03517, 0.03564, 0.03646", \
+            "0.03809, 0.03807, 0.03844, 0.03885, 0.03892", \
+            "0.06215, 0.06114, 0.06175, 0.0621, 0.06242", \
+            "0.09813, 0.09768, 0.09759, 0.09754, 0.09765" \
+          );
+        }
+      }
+    }
+    pin (D0) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.003774;
+      rise_capacitance : 0.00377;
+      rise_capacitance_range (0.002872, 0.004645);
+      fall_capacitance : 0.003779;
+      fall_capacitance_range (0.002851, 0.004645);
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.1319, 0.09388, 0.1019", \
+            "0.2239, 0.1849, 0.1909", \
+            "0.3619, 0.3139, 0.3059" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.09956, 0.1616, 0.2776", \
+            "0.1876, 0.2276, 0.3336", \
+            "0.3116, 0.3356, 0.4636" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.03103, 0.01497, 0.05997", \
+            "-0.117, -0.05903, -0.007031", \
+            "-0.225, -0.155, -0.09103" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.06077, -0.1448, -0.2648", \
+            "-0.1298, -0.2038, -0.3198", \
+            "-0.2058, -0.2998, -0.4478" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.003781;
+      rise_capacitance : 0.003756;
+      rise_capacitance_range (0.002869, 0.004642);
+      fall_capacitance : 0.003807;
+      fall_capacitance_range (0.002971, 0.004643);
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.08404, 0.152, 0.272", \
+            "0.176, 0.215, 0.327", \
+            "0.302, 0.324, 0.456" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.1306, 0.1046, 0.1146", \
+            "0.2186, 0.1926, 0.1986", \
+            "0.3506, 0.3146, 0.3106" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_falling;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.05301, -0.137, -0.259", \
+            "-0.127, -0.196, -0.314", \
+            "-0.213, -0.293, -0.441" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.03362, 0.006383, 0.03438", \
+            "-0.1126, -0.06462, -0.03262", \
+            "-0.2076, -0.1536, -0.1166" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : "input";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.03368;
+      rise_capacitance : 0.03375;
+      rise_capacitance_range (0.03289, 0.03468);
+      fall_capacitance : 0.03362;
+      fall_capacitance_range (0.03289, 0.03454);
+    }
+    ff (IQD0,IQND0) {
+      clocked_on : "CK";
+      next_state : "D0";
+    }
+    ff (IQD1,IQND1) {
+      clocked_on : "!CK";
+      next_state : "D1";
+    }
+  }
+}

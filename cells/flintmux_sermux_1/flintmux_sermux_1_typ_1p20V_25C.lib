@@ -1,0 +1,347 @@
+/* flintmux_sermux_1_typ_1p20V_25C: flintmux transmit cells, IHP SG13G2.
+   Characterized by flintmux.char from Magic-extracted (C) layout netlists with
+   ngspice and the kit models (mos_tt, 1.2 V, 25 C). Post-layout figures.
+   Generated file: edit flintmux/char.py or flintmux/liberty.py, not this. */
+library (flintmux_sermux_1_typ_1p20V_25C) {
+  comment : "flintmux typ_1p20V_25C: post-layout, own ngspice characterization";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (flintmux_sermux_1_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : flintmux_sermux_1_typ_1p20V_25C;
+  lu_table_template (flintmux_delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+  }
+  power_lut_template (flintmux_power_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+  }
+  lu_table_template (flintmux_constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  cell (flintmux_sermux_1) {
+    area : 48.9888;
+    cell_leakage_power : 545.6;
+    leakage_power () {
+      value : 570;
+      when : "!D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 536.6;
+      when : "!D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 572;
+      when : "!D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 518;
+      when : "!D0&D1&CK";
+    }
+    leakage_power () {
+      value : 551.6;
+      when : "D0&!D1&!CK";
+    }
+    leakage_power () {
+      value : 537.8;
+      when : "D0&!D1&CK";
+    }
+    leakage_power () {
+      value : 556.5;
+      when : "D0&D1&!CK";
+    }
+    leakage_power () {
+      value : 522.4;
+      when : "D0&D1&CK";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(CK&IQD0)|(!CK&IQD1)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.15;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.1211, 0.1385, 0.1861, 0.2983, 0.545", \
+            "0.1477, 0.1647, 0.2125, 0.3256, 0.5743", \
+            "0.2168, 0.2349, 0.2838, 0.397, 0.6459", \
+            "0.3734, 0.3983, 0.4563, 0.5721, 0.8214", \
+            "0.4953, 0.5262, 0.5964, 0.7182, 0.9674" \
+          );
+        }
+        rise_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03218, 0.04658, 0.1019, 0.2585, 0.6173", \
+            "0.03234, 0.04672, 0.102, 0.2587, 0.6176", \
+            "0.03683, 0.05079, 0.1043, 0.2591, 0.6178", \
+            "0.06001, 0.07438, 0.1212, 0.2662, 0.6207", \
+            "0.08218, 0.0991, 0.1448, 0.2775, 0.6243" \
+          );
+        }
+        cell_fall (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.199, 0.2178, 0.2639, 0.3591, 0.5581", \
+            "0.2312, 0.2494, 0.2961, 0.3918, 0.5905", \
+            "0.3046, 0.3229, 0.3694, 0.4651, 0.6653", \
+            "0.4509, 0.4691, 0.5156, 0.611, 0.8103", \
+            "0.5639, 0.5825, 0.6296, 0.7255, 0.925" \
+          );
+        }
+        fall_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03658, 0.04926, 0.09131, 0.2035, 0.4667", \
+            "0.03664, 0.04935, 0.0915, 0.2038, 0.4667", \
+            "0.03683, 0.04948, 0.09149, 0.2039, 0.4667", \
+            "0.03724, 0.04987, 0.09164, 0.2037, 0.4654", \
+            "0.03927, 0.05171, 0.09313, 0.2041, 0.4665" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.1775, 0.1948, 0.2422, 0.3546, 0.6026", \
+            "0.2093, 0.2262, 0.2741, 0.3873, 0.6366", \
+            "0.2845, 0.3015, 0.3493, 0.4624, 0.7113", \
+            "0.4186, 0.4358, 0.4837, 0.5967, 0.8454", \
+            "0.5117, 0.5295, 0.5781, 0.6911, 0.9401" \
+          );
+        }
+        rise_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03173, 0.04631, 0.1019, 0.2585, 0.6173", \
+            "0.03181, 0.04641, 0.102, 0.2588, 0.6177", \
+            "0.03216, 0.04682, 0.1022, 0.2586, 0.6176", \
+            "0.03353, 0.04791, 0.1027, 0.2587, 0.6171", \
+            "0.03612, 0.05011, 0.104, 0.2591, 0.6173" \
+          );
+        }
+        cell_fall (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.153, 0.1717, 0.218, 0.3129, 0.5109", \
+            "0.1768, 0.1951, 0.2417, 0.3371, 0.5367", \
+            "0.2421, 0.2613, 0.309, 0.405, 0.6049", \
+            "0.3884, 0.413, 0.4701, 0.573, 0.7753", \
+            "0.5013, 0.5309, 0.5983, 0.7097, 0.9143" \
+          );
+        }
+        fall_transition (flintmux_delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03675, 0.04937, 0.09129, 0.2035, 0.4667", \
+            "0.03682, 0.04947, 0.09155, 0.2036, 0.4668", \
+            "0.04072, 0.05319, 0.0938, 0.2047, 0.4668", \
+            "0.06215, 0.0753, 0.1139, 0.2178, 0.4738", \
+            "0.08345, 0.0982, 0.137, 0.2339, 0.4806" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (flintmux_power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.03119, 0.03162, 0.0321, 0.0316, 0.03045", \
+            "0.02926, 0.02941, 0.02951, 0.02984, 0.03095", \
+            "0.02917, 0.02929, 0.02964, 0.03, 0.03055", \
+            "0.03547, 0.03551, 0.03564, 0.03592, 0.03634", \
+            "0.04648, 0.04674, 0.04667, 0.04677, 0.04689" \
+          );
+        }
+        fall_power (flintmux_power_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.02996, 0.03053, 0.03104, 0.03056, 0.02841", \
+            "0.02811, 0.02824, 0.0284, 0.02866, 0.02959", \
+            "0.02807, 0.0282, 0.02858, 0.02896, 0.02952", \
+            "0.03445, 0.03449, 0.03465, 0.03497, 0.03536", \
+            "0.04554, 0.04576, 0.04571, 0.04586, 0.046" \
+          );
+        }
+      }
+    }
+    pin (D0) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.003544;
+      rise_capacitance : 0.003408;
+      rise_capacitance_range (0.001854, 0.004473);
+      fall_capacitance : 0.003679;
+      fall_capacitance_range (0.002763, 0.004474);
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.1952, 0.1252, 0.1172", \
+            "0.3072, 0.2362, 0.2262", \
+            "0.4972, 0.4212, 0.4012" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.1539, 0.2219, 0.3939", \
+            "0.2619, 0.3099, 0.4519", \
+            "0.4419, 0.4579, 0.5899" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.04655, 0.01945, 0.08345", \
+            "-0.1545, -0.07955, -0.004547", \
+            "-0.3085, -0.2245, -0.1325" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.09439, -0.1924, -0.3724", \
+            "-0.1864, -0.2684, -0.4264", \
+            "-0.3064, -0.3904, -0.5604" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00365;
+      rise_capacitance : 0.003627;
+      rise_capacitance_range (0.002782, 0.004471);
+      fall_capacitance : 0.003673;
+      fall_capacitance_range (0.002874, 0.004471);
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_falling;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.1215, 0.1995, 0.3755", \
+            "0.2335, 0.2855, 0.4315", \
+            "0.4115, 0.4275, 0.5635" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.1991, 0.1491, 0.1471", \
+            "0.3041, 0.2541, 0.2501", \
+            "0.4921, 0.4361, 0.4221" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_falling;
+        rise_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.07629, -0.1763, -0.3563", \
+            "-0.1743, -0.2523, -0.4103", \
+            "-0.3023, -0.3703, -0.5383" \
+          );
+        }
+        fall_constraint (flintmux_constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0543, 0.006695, 0.0587", \
+            "-0.1523, -0.0863, -0.0283", \
+            "-0.2943, -0.2243, -0.1563" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : "input";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.03278;
+      rise_capacitance : 0.03285;
+      rise_capacitance_range (0.03199, 0.03376);
+      fall_capacitance : 0.03271;
+      fall_capacitance_range (0.032, 0.03361);
+    }
+    ff (IQD0,IQND0) {
+      clocked_on : "CK";
+      next_state : "D0";
+    }
+    ff (IQD1,IQND1) {
+      clocked_on : "!CK";
+      next_state : "D1";
+    }
+  }
+}

@@ -1,0 +1,63 @@
+# flintmux_sermux_1
+
+Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
+
+## Function
+
+| CK | Y |
+|---|---|
+| 1 | D0 as sampled at the CK rising edge (latch holds) |
+| 0 | D1 as sampled at the CK falling edge (latch holds) |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| D0 | input | 3.54 / 3.53 |
+| D1 | input | 3.65 / 3.53 |
+| CK | input | 32.78 / 31.96 |
+| Y | output | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 12.96 x 3.78 um = 48.99 um2 (27 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.mux.sermux`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| CK -> Y | rising_edge | 164.9 / 246.0 | 65.1 / 63.3 | 259.4 / 383.7 |
+| CK -> Y | falling_edge | 223.3 / 196.6 | 64.9 / 63.4 | 349.3 / 305.4 |
+
+| constraint | type | typ rise / fall ps | slow rise / fall ps |
+|---|---|---|---|
+| D0 vs CK | setup_rising | 199.4 / 171.5 | 296.2 / 260.0 |
+| D0 vs CK | hold_rising | -50.7 / -113.4 | -79.9 / -169.6 |
+| D1 vs CK | setup_falling | 140.4 / 204.7 | 214.8 / 317.8 |
+| D1 vs CK | hold_falling | -96.1 / -58.0 | -144.0 / -89.2 |
+
+## Power
+
+- Leakage (mean over input states): 545.6 pW typ, 2588.0 pW slow. Internal energy tables are in the Liberty.
+
+## Eye (PRBS7 at 1.5 Gb/s, extracted, bench/eye.py; claims enforced by make check)
+
+| corner | DDJ ps | DCD rise/fall ps | DCD slot ps | D0/D1 mismatch ps |
+|---|---|---|---|---|
+| typ | <= 90 | <= 60 | <= 10 | <= 5 |
+| slow | <= 140 | <= 85 | <= 10 | <= 5 |
+
+Maximum rates and the kit-built serialiser comparison: reports/eye.md.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_sermux_1 | 48.99 | CK -> Y | 164.9 / 246.0 | 32.78 |
+| sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
+| sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
