@@ -27,30 +27,13 @@ SEQ = "cgcggc"
 
 
 def _plan(wn: float, wp: float) -> dict[str, float]:
-    """Vertical plan: strips, gate-contact tracks A/B and the top poly strap."""
+    """Vertical plan: strips, gate-contact tracks A/B and the top poly strap
+    (the same plan the composed cells use, see blocks.plan)."""
+    from .blocks import plan
     r = _row()
-    n0 = r.nmos_bottom
-    n1 = snap(n0 + wn)
-    p1 = r.pmos_top
-    p0 = snap(p1 - wp)
-    n_cont_top = n1 - R["Cnt.c"]
-    # track A: first Metal1 landing clear of the NMOS contact metal
-    ya = snap(n_cont_top + R["M1.c1"] + R["M1.b"] + r.pin_width / 2)
-    ya = max(ya, snap(n1 + R["Cnt.e"] + R["Cnt.a"] / 2))
-    # track B: poly pads of A and B separated by Gat.b
-    yb = snap(ya + POLY_PAD + R["Gat.b"])
-    need_p0 = yb + POLY_PAD / 2 + R["Gat.b"] + R["Gat.c"]
-    if p0 < need_p0 - 1e-9:
-        raise ValueError(f"wp={wp} um too wide for the row with wn={wn} um: "
-                         f"PMOS bottom {p0:.3f} < {need_p0:.3f}; reduce wp or wn")
-    strap0 = snap(p1 + R["Gat.d"])
-    strap1 = snap(strap0 + R["Gat.a"])
-    tie_bottom = r.height - r.tap_active_half
-    if strap1 > tie_bottom - R["Gat.d"] + 1e-9:
-        raise ValueError("template pmos_top leaves no room for the poly strap under the NWell tie")
-    m1_top = snap(r.height - r.rail_width / 2 - R["M1.b"])   # signal Metal1 below the VDD rail
-    return dict(n0=n0, n1=n1, p0=p0, p1=p1, ya=ya, yb=yb, strap0=strap0, strap1=strap1,
-                m1_top=m1_top, m1_bot=snap(r.rail_width / 2 + R["M1.b"]))
+    y = plan(wn, wp)
+    y["m1_bot"] = snap(r.rail_width / 2 + R["M1.b"])
+    return y
 
 
 def tinv(*, name: str = "flintmux_tinv_1", wn: float = 0.64, wp: float = 0.90) -> RowCell:
