@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 TOOLS   := ngspice magic netgen iverilog verilator openroad sta klayout
 PYBASE  ?= python3.11
 
-.PHONY: all setup tools check test build drc lvs sim char clean
+.PHONY: all setup tools check test build drc lvs sim block char clean
 
 all: build
 
@@ -35,6 +35,10 @@ build: setup
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@
+
+# the tx4 block (issue 7) through ORFS, kit DRC/LVS, OpenSTA, gate-level sim: build/block/tx4/
+block: setup
+	@$(PY) -m flintmux.block
 
 # Liberty from our own ngspice runs: cells/<name>/<name>_<corner>.lib and lib/flintmux_<corner>.lib
 char: setup

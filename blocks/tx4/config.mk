@@ -1,0 +1,40 @@
+# flintmux_tx4: the demonstrator's 4:1 mux path (issue 7), ihp-sg13g2.
+# Driven by flintmux/block.py, which writes the netlist and the cell fragment
+# ($(BLOCK_GEN)/cells.mk) from library.CELLS and runs
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/tx4/config.mk BLOCK_GEN=... WORK_HOME=...
+# Everything the flow writes goes under build/block/tx4/.
+BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME     = flintmux_tx4
+export DESIGN_NICKNAME = tx4
+export PLATFORM        = ihp-sg13g2
+
+# Hand-instantiated netlist (generated from library.CELLS): synthesis is skipped,
+# so nothing is re-mapped or optimised away.
+export SYNTH_NETLIST_FILES = $(BLOCK_GEN)/flintmux_tx4.v
+export SDC_FILE            = $(BLOCK_DIR)constraint.sdc
+
+# Our LEF/GDS/Liberty (typ + slow + fast where present) and the CDL for LVS.
+include $(BLOCK_GEN)/cells.mk
+
+# The platform's power ring needs a core of ~100 um or more (PDN-0185 below);
+# density 0.70 packs the cells so ours abut kit cells (utilisation is ~13 %).
+export DIE_AREA  = 0 0 150 150
+export CORE_AREA = 25 25 125 125
+export PLACE_DENSITY = 0.70
+
+# Fill cells only: the kit's decaps break M1.b next to other cells (FLOW_NOTES).
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Keep the hand netlist: no port buffers, no gate cloning / re-buffering of our
+# cells (instances are dont_touch from POST_SYNTH_TCL).
+export DONT_BUFFER_PORTS = 1
+export POST_SYNTH_TCL    = $(BLOCK_DIR)post_synth.tcl
+export SKIP_GATE_CLONING = 1
+export GPL_TIMING_DRIVEN = 0
+export TNS_END_PERCENT   = 100
+export PRE_CTS_TCL       = $(BLOCK_DIR)pre_cts.tcl
+export POST_CTS_TCL      = $(BLOCK_DIR)post_cts.tcl
+# The resizer's post-GRT repair tried to buffer an input port (RSZ-3009, fails);
+# nothing in this hand-built block is for the resizer to change.
+export SKIP_INCREMENTAL_REPAIR = 1
