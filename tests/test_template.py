@@ -12,11 +12,27 @@ from flintmux.tech import kit_file
 CASES = Path(__file__).parent / "cases"
 
 
-def test_row_matches_kit_coresite():
-    t = template.load()
+def coresite_mismatch(path: Path = template.TEMPLATE) -> str | None:
+    """None when the template's row equals the kit's CoreSite, else what differs."""
+    t = template.load(path)
     w, h = template.lef_macro_size(kit_file(t["kit"]["stdcell_lef"]), t["row"]["site_name"])
-    r = template.row()
-    assert (r.site_width, r.height) == (w, h)
+    r = template.row(path)
+    return None if (r.site_width, r.height) == (w, h) else \
+        f"template row {r.site_width} x {r.height} um, kit CoreSite {w} x {h} um"
+
+
+def test_row_matches_kit_coresite():
+    assert coresite_mismatch() is None
+
+
+def test_changed_row_height_is_caught(tmp_path):
+    """The check can fail: a template copy whose row is 3.92 um tall (tests/cases holds the edit)."""
+    old, new = (CASES / "template_height_392.txt").read_text().splitlines()[:2]
+    src = template.TEMPLATE.read_text()
+    assert old in src
+    bad = tmp_path / "flintmux.toml"
+    bad.write_text(src.replace(old, new, 1))
+    assert coresite_mismatch(bad) == "template row 0.48 x 3.92 um, kit CoreSite 0.48 x 3.78 um"
 
 
 def test_slice_width_read_from_kit_io_lef():
