@@ -745,9 +745,26 @@ class Characterizer:
 # Constraint axes (ns): constrained (data) pin slew x related (clock) pin slew, 3 x 3.
 CONSTRAINT_SLEWS = (0.0186, 0.3294, 1.263)
 LEAK_SETTLE = 10e-6      # s, leakage read this long after the last clock edge
+LEAK_TMAX = 200e-9       # s, step limit while the leakage settles (no edges there)
 PUSHOUT = 0.10           # setup/hold: clock-to-output may push out by at most 10 %
 BISECT_RES = 2e-12       # s, bisection resolution of setup/hold
-CONSTRAINT_TMAX = 5e-12  # s, step limit of the setup/hold transients (edges are breakpoints)
+# s, step limit of the setup/hold transients (edges are breakpoints). Measured on
+# flintmux_sermux_1 (typ, all 72 points, with the windows sized per offset): at most
+# 7.3 ps (2.3 % of that point's 315 ps, at slow data edges) from a 5 ps run, 2.6x
+# faster in all; 50 ps moved a fast-edge point by 8 ps (6 %).
+CONSTRAINT_TMAX = 20e-12
+
+
+def _predict(tab, i: int, j: int) -> float | None:
+    """Bracket seed for constraint point (i, j) from the points already found: the
+    neighbour's value plus the slope seen one row (or column) back, else the neighbour."""
+    if i and j:
+        return tab[i - 1][j] + tab[i][j - 1] - tab[i - 1][j - 1]
+    if j:
+        return tab[i][j - 1]
+    if i:
+        return tab[i - 1][0]
+    return None
 
 
 class SeqCharacterizer:
@@ -858,22 +875,23 @@ class SeqCharacterizer:
                 (k == "falling_edge" and "fall" in self.data)}
 
     # -- setup / hold ------------------------------------------------------------
-    def _try(self, ng, kind, edge, dd, x, dslew, cslew, span, dref=None):
-        """One transient at offset x (s). Returns (delay or None, settled-at-captured)."""
+    def _try(self, ng, kind, edge, dd, x, dslew, cslew, dref=None):
+        """One transient at offset x (s). Returns (delay or None, settled-at-captured).
+        The window is sized for this x: the data edge lies `before` s ahead of the clock edge."""
         vdd, o, c = self.vdd, self.out.lower(), self.ck.lower()
         pin = self.data[edge]
         other = self.data.get("fall" if edge == "rise" else "rise")
         rd, rc = dslew * 1e-9 / 0.6, cslew * 1e-9 / 0.6
         new = 1 if dd == "rise" else 0
         cap = new if kind == "setup" else 1 - new
-        lo_x, hi_x = span
+        before = x if kind == "setup" else -x
         # clock: level before the preamble edge is the level after the measured edge
         c0 = vdd if edge == "rise" else 0.0
-        early = max(0.0, hi_x if kind == "setup" else -lo_x) + rd
+        early = max(0.0, before) + rd
         pw = early + 2 * rc + 400e-12                   # preamble output settles before the data edge
         t50 = T0 + rc + pw + rc / 2                     # measured clock edge, 50 %
         td = t50 + (-x if kind == "setup" else x) - rd / 2
-        late = max(0.0, hi_x if kind == "hold" else -lo_x) + rd
+        late = max(0.0, -before) + rd
         tstop = t50 + rc + late + 3 * (dref or 200e-12) + 300e-12
         tmax = CONSTRAINT_TMAX
         levels = {other: 1 - cap} if other else {}
@@ -892,18 +910,17 @@ class SeqCharacterizer:
         """Smallest passing offset x (s) (see the class docstring)."""
         rd, rc = dslew * 1e-9 / 0.6, cslew * 1e-9 / 0.6
         far = 600e-12 + rd + rc
-        span = (-far, far)
-        d_ref, end_ok = self._try(ng, kind, edge, dd, far, dslew, cslew, span)
+        d_ref, end_ok = self._try(ng, kind, edge, dd, far, dslew, cslew)
         if d_ref is None or not end_ok:
             raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) does not capture "
                             f"with {far * 1e9:.3f} ns margin (see {self.ch.workdir / 'ngspice.log'})")
 
         def passes(x):
-            d, ok = self._try(ng, kind, edge, dd, x, dslew, cslew, span, d_ref)
+            d, ok = self._try(ng, kind, edge, dd, x, dslew, cslew, d_ref)
             return d is not None and ok and d <= (1 + PUSHOUT) * d_ref
 
         if guess is not None:
-            lo, hi, step = guess - 8e-12, guess + 8e-12, 16e-12
+            lo, hi, step = guess - 2 * BISECT_RES, guess + 2 * BISECT_RES, 4 * BISECT_RES
         else:
             lo, hi, step = -far, far, far
         while not passes(hi):
@@ -934,8 +951,7 @@ class SeqCharacterizer:
                     tab = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
                     for i, ds in enumerate(CONSTRAINT_SLEWS):
                         for j, cs in enumerate(CONSTRAINT_SLEWS):
-                            g = tab[i][j - 1] if j else (tab[i - 1][0] if i else None)
-                            tab[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, g)
+                            tab[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, _predict(tab, i, j))
                     out.setdefault(tt, {})[f"{dd}_constraint"] = tab
         return out
 
@@ -990,7 +1006,7 @@ class SeqCharacterizer:
             ramp, pw = 20e-12, 1e-9
             tstop = T0 + 2 * ramp + pw + LEAK_SETTLE + 20e-9
             cmds = self._loads(self.ch.loads[0]) + self._sources(vec, {self.ck: (c0, vdd - c0, T0, ramp, pw)})
-            r = self.ch._tran(ng, cmds, tstop, 10e-9, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}"])
+            r = self.ch._tran(ng, cmds, tstop, LEAK_TMAX, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}"])
             if "il" not in r:
                 raise FlowError(f"{self.spec.name} {self.ch.corner}: no leakage current at {vec}")
             out.append((vec, -r["il"] * vdd))
@@ -1071,7 +1087,8 @@ def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=
     jobs = jobs or usable_cpus()
     results, times = {}, {}
     todo = [(s.name, c) for s in specs for c in corners]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(todo)))) as ex:
+    # workers (and through them their ngspice) end with this process, e.g. when a test run stops
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(todo))), initializer=_die_with_parent) as ex:
         futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in todo}
         for f in as_completed(futs):
             n, c = futs[f]

@@ -1,6 +1,8 @@
 """Shared, session-wide results: every cell built once, DRC batched once."""
 from __future__ import annotations
 
+import subprocess
+import sys
 import time
 
 import pytest
@@ -20,6 +22,35 @@ def record(cell: str, step: str, verdict: str) -> None:
 
 def record_damage(cell: str, damage: str, caught_by: str) -> None:
     DAMAGE[(cell, damage.split()[0])] = caught_by
+
+
+# The library's Liberty is regenerated in the background from the start of the session
+# (tests/test_liberty.py waits for it): the other checks run mostly one process at a
+# time, so the characterization's ngspice processes use the cores they leave idle.
+REGEN = BUILD / "char" / "regen"
+REGEN_LOG = BUILD / "char" / "regen.log"
+_CHAR: dict[str, subprocess.Popen] = {}
+
+
+def start_characterization() -> subprocess.Popen:
+    if "proc" not in _CHAR:
+        REGEN_LOG.parent.mkdir(parents=True, exist_ok=True)
+        log = REGEN_LOG.open("w")
+        _CHAR["proc"] = subprocess.Popen([sys.executable, "-m", "flintmux.char", "--out", str(REGEN)],
+                                         stdout=log, stderr=subprocess.STDOUT)
+    return _CHAR["proc"]
+
+
+def pytest_collection_finish(session):
+    if any(item.nodeid.startswith("tests/test_liberty.py") for item in session.items):
+        start_characterization()
+        print(f"\n[check] Liberty characterization started in the background (log {REGEN_LOG})")
+
+
+def pytest_sessionfinish(session):
+    p = _CHAR.get("proc")
+    if p and p.poll() is None:
+        p.terminate()
 
 
 @pytest.fixture(scope="session")

@@ -6,16 +6,19 @@ The whole library is characterized once per session into build/char/regen/
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
-from conftest import record
+from conftest import REGEN, REGEN_LOG, record, start_characterization
 from flintmux import char, liberty
+from flintmux.char import char_root
 from flintmux.build import BUILD, build_cell
 from flintmux.library import CELLS
 from flintmux.template import ROOT
@@ -26,7 +29,6 @@ CORNERS = list(char.CORNERS)
 TYP = "typ_1p20V_25C"
 NAMES = sorted(n for n, s in CELLS.items() if not s.sequential)
 SEQ = sorted(n for n, s in CELLS.items() if s.sequential)
-REGEN = BUILD / "char" / "regen"
 CHECK = BUILD / "libcheck"
 TOLERANCE = 0.10          # re-simulated arc vs table (issue 3)
 
@@ -138,11 +140,17 @@ def run_sta(tcl: str, workdir: Path) -> str:
 # ----------------------------------------------------------------- fixtures --
 @pytest.fixture(scope="session")
 def regen():
-    """Characterize every cell (combinational, tri-state, sequential) at every corner into build/char/regen."""
-    res = char.characterize([CELLS[n] for n in NAMES + SEQ], CORNERS, REGEN, quiet=True)
-    for (n, c), t in sorted(res["times"].items()):
-        if c == TYP:
-            record(n, "char-typ", f"{t:.0f}s")
+    """Every cell (combinational, tri-state, sequential) at every corner, characterized into
+    build/char/regen by the background run that conftest started (started here if not)."""
+    t = time.monotonic()
+    rc = start_characterization().wait()
+    tail = REGEN_LOG.read_text().strip().splitlines()[-3:] if REGEN_LOG.is_file() else []
+    assert rc == 0, f"characterization failed (exit {rc}): {' | '.join(tail)} (log {REGEN_LOG})"
+    print(f"\n[check] characterization: waited {time.monotonic() - t:.0f}s; {tail[-1] if tail else ''}")
+    for n in NAMES + SEQ:
+        r = char_root() / n / f"{TYP}.json"
+        if r.is_file():
+            record(n, "char-typ", f"{json.loads(r.read_text())['seconds']:.0f}s")
     return REGEN
 
 

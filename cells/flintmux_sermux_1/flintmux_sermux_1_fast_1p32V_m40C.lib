@@ -234,18 +234,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1319, 0.09388, 0.1019", \
-            "0.2239, 0.1849, 0.1909", \
-            "0.3619, 0.3139, 0.3059" \
+            "0.1293, 0.0933, 0.1033", \
+            "0.2273, 0.1863, 0.1903", \
+            "0.3593, 0.3143, 0.3063" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09956, 0.1616, 0.2776", \
-            "0.1876, 0.2276, 0.3336", \
-            "0.3116, 0.3356, 0.4636" \
+            "0.09827, 0.1623, 0.2783", \
+            "0.1883, 0.2283, 0.3343", \
+            "0.3113, 0.3353, 0.4633" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03103, 0.01497, 0.05997", \
-            "-0.117, -0.05903, -0.007031", \
-            "-0.225, -0.155, -0.09103" \
+            "-0.02974, 0.01526, 0.06126", \
+            "-0.1197, -0.06074, -0.007738", \
+            "-0.2237, -0.1567, -0.09174" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.06077, -0.1448, -0.2648", \
-            "-0.1298, -0.2038, -0.3198", \
-            "-0.2058, -0.2998, -0.4478" \
+            "-0.06077, -0.1458, -0.2638", \
+            "-0.1328, -0.2058, -0.3198", \
+            "-0.2158, -0.3018, -0.4478" \
           );
         }
       }
@@ -287,18 +287,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08404, 0.152, 0.272", \
-            "0.176, 0.215, 0.327", \
-            "0.302, 0.324, 0.456" \
+            "0.08404, 0.15, 0.272", \
+            "0.174, 0.216, 0.328", \
+            "0.299, 0.323, 0.455" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1306, 0.1046, 0.1146", \
-            "0.2186, 0.1926, 0.1986", \
-            "0.3506, 0.3146, 0.3106" \
+            "0.1306, 0.1066, 0.1136", \
+            "0.2226, 0.1926, 0.1996", \
+            "0.3526, 0.3166, 0.3096" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05301, -0.137, -0.259", \
-            "-0.127, -0.196, -0.314", \
-            "-0.213, -0.293, -0.441" \
+            "-0.05172, -0.1377, -0.2597", \
+            "-0.1277, -0.1957, -0.3137", \
+            "-0.2137, -0.2927, -0.4407" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03362, 0.006383, 0.03438", \
-            "-0.1126, -0.06462, -0.03262", \
-            "-0.2076, -0.1536, -0.1166" \
+            "-0.03232, 0.006676, 0.03468", \
+            "-0.1143, -0.06732, -0.03332", \
+            "-0.2083, -0.1573, -0.1173" \
           );
         }
       }

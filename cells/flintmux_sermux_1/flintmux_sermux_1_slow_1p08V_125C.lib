@@ -234,9 +234,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2935, 0.1985, 0.1465", \
-            "0.4155, 0.3215, 0.2675", \
-            "0.6775, 0.5835, 0.5215" \
+            "0.2948, 0.1988, 0.1458", \
+            "0.4148, 0.3208, 0.2678", \
+            "0.6788, 0.5828, 0.5218" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
@@ -244,8 +244,8 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.2431, 0.2991, 0.5371", \
-            "0.3551, 0.4071, 0.6051", \
-            "0.6131, 0.6271, 0.7851" \
+            "0.3571, 0.4071, 0.6051", \
+            "0.6151, 0.6271, 0.7851" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07629, 0.009715, 0.1037", \
-            "-0.1983, -0.1083, -0.002285", \
-            "-0.4203, -0.3243, -0.1943" \
+            "-0.07758, 0.01042, 0.1044", \
+            "-0.1996, -0.1096, -0.003578", \
+            "-0.4196, -0.3256, -0.1936" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1487, -0.2467, -0.4987", \
-            "-0.2587, -0.3407, -0.5607", \
-            "-0.4427, -0.5107, -0.7257" \
+            "-0.15, -0.246, -0.498", \
+            "-0.262, -0.342, -0.562", \
+            "-0.44, -0.512, -0.726" \
           );
         }
       }
@@ -288,8 +288,8 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.1952, 0.2692, 0.5152", \
-            "0.3162, 0.3802, 0.5842", \
-            "0.5722, 0.5952, 0.7612" \
+            "0.3172, 0.3792, 0.5852", \
+            "0.5712, 0.5952, 0.7612" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
@@ -297,8 +297,8 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.3142, 0.2382, 0.2002", \
-            "0.4262, 0.3502, 0.3112", \
-            "0.6862, 0.6062, 0.5602" \
+            "0.4282, 0.3502, 0.3122", \
+            "0.6882, 0.6062, 0.5602" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1215, -0.2305, -0.4825", \
-            "-0.2375, -0.3255, -0.5455", \
-            "-0.4335, -0.4955, -0.7115" \
+            "-0.1202, -0.2302, -0.4822", \
+            "-0.2402, -0.3262, -0.5462", \
+            "-0.4342, -0.4962, -0.7102" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08663, -0.0006289, 0.08737", \
-            "-0.1986, -0.1106, -0.01663", \
-            "-0.4006, -0.3126, -0.2046" \
+            "-0.08663, -0.0006289, 0.08637", \
+            "-0.2016, -0.1116, -0.01863", \
+            "-0.4016, -0.3136, -0.2046" \
           );
         }
       }

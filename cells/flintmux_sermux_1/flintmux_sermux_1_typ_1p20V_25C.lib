@@ -234,18 +234,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.1252, 0.1172", \
-            "0.3072, 0.2362, 0.2262", \
-            "0.4972, 0.4212, 0.4012" \
+            "0.1965, 0.1225, 0.1165", \
+            "0.3145, 0.2365, 0.2245", \
+            "0.5045, 0.4225, 0.4005" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1539, 0.2219, 0.3939", \
-            "0.2619, 0.3099, 0.4519", \
-            "0.4419, 0.4579, 0.5899" \
+            "0.1539, 0.2219, 0.3929", \
+            "0.2629, 0.3089, 0.4509", \
+            "0.4409, 0.4569, 0.5909" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04655, 0.01945, 0.08345", \
-            "-0.1545, -0.07955, -0.004547", \
-            "-0.3085, -0.2245, -0.1325" \
+            "-0.04525, 0.02075, 0.08375", \
+            "-0.1553, -0.07925, -0.005254", \
+            "-0.3093, -0.2273, -0.1333" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09439, -0.1924, -0.3724", \
-            "-0.1864, -0.2684, -0.4264", \
-            "-0.3064, -0.3904, -0.5604" \
+            "-0.09568, -0.1917, -0.3717", \
+            "-0.1937, -0.2677, -0.4277", \
+            "-0.3137, -0.3897, -0.5597" \
           );
         }
       }
@@ -288,17 +288,17 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.1215, 0.1995, 0.3755", \
-            "0.2335, 0.2855, 0.4315", \
-            "0.4115, 0.4275, 0.5635" \
+            "0.2355, 0.2845, 0.4305", \
+            "0.4095, 0.4265, 0.5645" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1991, 0.1491, 0.1471", \
-            "0.3041, 0.2541, 0.2501", \
-            "0.4921, 0.4361, 0.4221" \
+            "0.1991, 0.1491, 0.1461", \
+            "0.3091, 0.2551, 0.2501", \
+            "0.4951, 0.4351, 0.4221" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07629, -0.1763, -0.3563", \
-            "-0.1743, -0.2523, -0.4103", \
-            "-0.3023, -0.3703, -0.5383" \
+            "-0.07499, -0.177, -0.355", \
+            "-0.177, -0.252, -0.41", \
+            "-0.305, -0.372, -0.538" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0543, 0.006695, 0.0587", \
-            "-0.1523, -0.0863, -0.0283", \
-            "-0.2943, -0.2243, -0.1563" \
+            "-0.05301, 0.008988, 0.05899", \
+            "-0.157, -0.08801, -0.03001", \
+            "-0.295, -0.226, -0.157" \
           );
         }
       }

@@ -234,18 +234,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1306, 0.08659, 0.09259", \
-            "0.2226, 0.1786, 0.1806", \
-            "0.3586, 0.3066, 0.2946" \
+            "0.1345, 0.08747, 0.09247", \
+            "0.2225, 0.1815, 0.1805", \
+            "0.3665, 0.3075, 0.2965" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09827, 0.1623, 0.2783", \
-            "0.1883, 0.2283, 0.3343", \
-            "0.3103, 0.3343, 0.4643" \
+            "0.09697, 0.161, 0.277", \
+            "0.187, 0.227, 0.335", \
+            "0.309, 0.335, 0.463" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03103, 0.01497, 0.05997", \
-            "-0.119, -0.06003, -0.006031", \
-            "-0.227, -0.157, -0.09103" \
+            "-0.03103, 0.01497, 0.06097", \
+            "-0.119, -0.06103, -0.008031", \
+            "-0.227, -0.157, -0.09203" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.06077, -0.1468, -0.2678", \
-            "-0.1308, -0.2068, -0.3228", \
-            "-0.2088, -0.3028, -0.4508" \
+            "-0.05948, -0.1455, -0.2675", \
+            "-0.1335, -0.2065, -0.3225", \
+            "-0.2055, -0.3045, -0.4505" \
           );
         }
       }
@@ -287,18 +287,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08404, 0.152, 0.272", \
-            "0.176, 0.215, 0.327", \
-            "0.302, 0.324, 0.456" \
+            "0.08275, 0.1507, 0.2727", \
+            "0.1727, 0.2167, 0.3267", \
+            "0.3028, 0.3228, 0.4548" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1254, 0.09842, 0.1064", \
-            "0.2134, 0.1854, 0.1894", \
-            "0.3434, 0.3074, 0.2994" \
+            "0.1254, 0.1004, 0.1044", \
+            "0.2134, 0.1864, 0.1904", \
+            "0.3454, 0.3084, 0.3004" \
           );
         }
       }
@@ -309,9 +309,9 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0543, -0.1383, -0.2623", \
-            "-0.1283, -0.1973, -0.3163", \
-            "-0.2183, -0.2963, -0.4423" \
+            "-0.05172, -0.1377, -0.2617", \
+            "-0.1297, -0.1977, -0.3157", \
+            "-0.2157, -0.2957, -0.4437" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
@@ -319,8 +319,8 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "-0.03362, 0.006383, 0.03438", \
-            "-0.1136, -0.06362, -0.03362", \
-            "-0.2086, -0.1546, -0.1166" \
+            "-0.1156, -0.06662, -0.03262", \
+            "-0.2056, -0.1566, -0.1166" \
           );
         }
       }

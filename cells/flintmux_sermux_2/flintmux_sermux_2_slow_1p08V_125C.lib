@@ -234,17 +234,17 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2909, 0.1929, 0.1189", \
-            "0.4129, 0.3149, 0.2389", \
-            "0.6749, 0.5769, 0.4929" \
+            "0.2909, 0.1909, 0.1189", \
+            "0.4129, 0.3149, 0.2409", \
+            "0.6749, 0.5769, 0.4949" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2418, 0.2998, 0.5358", \
-            "0.3538, 0.4078, 0.6058", \
+            "0.2418, 0.2978, 0.5358", \
+            "0.3558, 0.4058, 0.6058", \
             "0.6118, 0.6258, 0.7838" \
           );
         }
@@ -256,18 +256,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, 0.008422, 0.1044", \
-            "-0.1996, -0.1096, -0.001578", \
-            "-0.4236, -0.3256, -0.1956" \
+            "-0.07758, 0.01042, 0.1054", \
+            "-0.2016, -0.1096, -0.002578", \
+            "-0.4236, -0.3266, -0.1956" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.15, -0.248, -0.502", \
-            "-0.26, -0.342, -0.564", \
-            "-0.446, -0.514, -0.731" \
+            "-0.15, -0.248, -0.501", \
+            "-0.262, -0.344, -0.565", \
+            "-0.45, -0.514, -0.731" \
           );
         }
       }
@@ -287,18 +287,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.2692, 0.5152", \
-            "0.3162, 0.3802, 0.5842", \
-            "0.5702, 0.5942, 0.7622" \
+            "0.1939, 0.2689, 0.5149", \
+            "0.3179, 0.3789, 0.5849", \
+            "0.5709, 0.5939, 0.7619" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3103, 0.2313, 0.1733", \
-            "0.4223, 0.3423, 0.2863", \
-            "0.6823, 0.6003, 0.5343" \
+            "0.3103, 0.2303, 0.1723", \
+            "0.4243, 0.3423, 0.2863", \
+            "0.6843, 0.5983, 0.5323" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1228, -0.2318, -0.4858", \
-            "-0.2408, -0.3288, -0.5508", \
-            "-0.4388, -0.5008, -0.7158" \
+            "-0.1228, -0.2308, -0.4848", \
+            "-0.2428, -0.3288, -0.5508", \
+            "-0.4408, -0.5008, -0.7168" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08663, -0.0006289, 0.08737", \
-            "-0.1986, -0.1106, -0.01663", \
-            "-0.4026, -0.3126, -0.2046" \
+            "-0.08663, 0.001371, 0.08737", \
+            "-0.2016, -0.1116, -0.01763", \
+            "-0.4036, -0.3136, -0.2066" \
           );
         }
       }

@@ -234,18 +234,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1927, 0.1147, 0.09865", \
-            "0.3047, 0.2267, 0.2067", \
-            "0.4947, 0.4127, 0.3807" \
+            "0.1952, 0.1132, 0.09724", \
+            "0.3112, 0.2272, 0.2062", \
+            "0.4972, 0.4132, 0.3812" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1526, 0.2216, 0.3936", \
-            "0.2606, 0.3086, 0.4506", \
-            "0.4386, 0.4566, 0.5906" \
+            "0.1526, 0.2206, 0.3916", \
+            "0.2616, 0.3096, 0.4506", \
+            "0.4396, 0.4556, 0.5906" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04655, 0.01945, 0.08545", \
-            "-0.1545, -0.07955, -0.004547", \
-            "-0.3105, -0.2265, -0.1325" \
+            "-0.04525, 0.02075, 0.08475", \
+            "-0.1573, -0.08025, -0.005254", \
+            "-0.3113, -0.2283, -0.1343" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09439, -0.1944, -0.3744", \
-            "-0.1884, -0.2704, -0.4304", \
-            "-0.3094, -0.3934, -0.5634" \
+            "-0.09568, -0.1937, -0.3737", \
+            "-0.1937, -0.2697, -0.4297", \
+            "-0.3137, -0.3937, -0.5637" \
           );
         }
       }
@@ -288,17 +288,17 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.1215, 0.1995, 0.3755", \
-            "0.2335, 0.2855, 0.4315", \
-            "0.4095, 0.4275, 0.5635" \
+            "0.2355, 0.2845, 0.4305", \
+            "0.4095, 0.4265, 0.5645" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1965, 0.1385, 0.1305", \
-            "0.3025, 0.2445, 0.2345", \
-            "0.4885, 0.4265, 0.4045" \
+            "0.1952, 0.1372, 0.1312", \
+            "0.3032, 0.2452, 0.2352", \
+            "0.4892, 0.4252, 0.4052" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, -0.1776, -0.3596", \
-            "-0.1756, -0.2536, -0.4116", \
-            "-0.3076, -0.3756, -0.5416" \
+            "-0.07758, -0.1786, -0.3586", \
+            "-0.1776, -0.2546, -0.4126", \
+            "-0.3116, -0.3766, -0.5426" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0543, 0.007695, 0.0597", \
-            "-0.1543, -0.0863, -0.0283", \
-            "-0.2943, -0.2243, -0.1563" \
+            "-0.05301, 0.008988, 0.06099", \
+            "-0.157, -0.08801, -0.02801", \
+            "-0.296, -0.225, -0.157" \
           );
         }
       }

@@ -34,10 +34,10 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 199.4 / 171.5 | 296.2 / 260.0 |
-| D0 vs CK | hold_rising | -50.7 / -113.4 | -79.9 / -169.6 |
-| D1 vs CK | setup_falling | 140.4 / 204.7 | 214.8 / 317.8 |
-| D1 vs CK | hold_falling | -96.1 / -58.0 | -144.0 / -89.2 |
+| D0 vs CK | setup_rising | 200.9 / 171.6 | 297.2 / 260.2 |
+| D0 vs CK | hold_rising | -49.6 / -115.1 | -81.0 / -170.9 |
+| D1 vs CK | setup_falling | 140.6 / 205.1 | 214.9 / 318.0 |
+| D1 vs CK | hold_falling | -95.3 / -57.2 | -143.2 / -89.5 |
 
 ## Power
 

@@ -34,10 +34,10 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 196.1 / 170.3 | 293.3 / 258.9 |
-| D0 vs CK | hold_rising | -50.7 / -113.8 | -81.2 / -170.9 |
-| D1 vs CK | setup_falling | 140.4 / 201.3 | 214.8 / 313.6 |
-| D1 vs CK | hold_falling | -97.4 / -58.1 | -145.5 / -89.2 |
+| D0 vs CK | setup_rising | 198.6 / 170.3 | 293.1 / 258.9 |
+| D0 vs CK | hold_rising | -49.8 / -115.3 | -81.2 / -171.1 |
+| D1 vs CK | setup_falling | 140.6 / 200.3 | 213.9 / 313.7 |
+| D1 vs CK | hold_falling | -97.6 / -57.2 | -145.6 / -89.3 |
 
 ## Power
 
