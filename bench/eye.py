@@ -78,7 +78,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flintmux import prbs
+from flintmux import prbs, usable_cpus
 from flintmux.errors import FlowError
 from flintmux.funcsim import CORNERS, PDK_NAME, rewrite_spice, subckt_ports
 
@@ -579,7 +579,7 @@ def main(argv=None) -> int:
     ap.add_argument("--rates", default=",".join(map(str, DEFAULT_RATES)))
     ap.add_argument("--corners", default="typ,slow")
     ap.add_argument("--periods", type=int, default=2)
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", "--jobs", type=int, default=usable_cpus())
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--markdown", type=Path, help="also write the table and max rates as markdown here")
     ap.add_argument("--collect", type=Path, metavar="MD",

@@ -70,6 +70,7 @@ if str(ROOT) not in sys.path:
 
 from bench.mux_compare import (BUILD_BENCH, KIT_GDS, Subject, corner_header, gds_area, instance,  # noqa: E402
                                kit_area, kit_subckt, need, parse_values, run_ngspice, write_report)
+from flintmux import usable_cpus  # noqa: E402
 from flintmux.errors import FlowError  # noqa: E402
 from flintmux.funcsim import CORNERS, rewrite_spice  # noqa: E402
 
@@ -245,14 +246,6 @@ def kit_serialiser(outdir: Path, extracted: bool) -> tuple[Subject, Path]:
 
 
 # --------------------------------------------------------------- deck + run ---
-def usable_cpus() -> int:
-    import os
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def tag(i: int) -> str:
     return f"s{i}"
 

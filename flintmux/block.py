@@ -51,6 +51,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import usable_cpus
 from .errors import FlowError
 from .library import CELLS, CellSpec
 from .template import ROOT
@@ -462,7 +463,7 @@ def _tail(log: Path, n=25) -> str:
 
 
 def ncores() -> int:
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 2)
+    return usable_cpus()
 
 
 def run_flow(clean: bool = True) -> float:

@@ -55,6 +55,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import usable_cpus
 from .errors import FlowError
 
 PDK_NAME = "ihp-sg13g2"
@@ -1063,13 +1064,6 @@ def _job(name: str, netlist: str, corner: str) -> dict:
     spec = get(name)
     ch = Characterizer(spec, Path(netlist), corner, char_root() / name / corner)
     return ch.run()
-
-
-def usable_cpus() -> int:
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
 
 
 def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=False) -> dict:

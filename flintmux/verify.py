@@ -15,7 +15,6 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
@@ -26,6 +25,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
+from . import usable_cpus
 from .build import BUILD, GDS_DIR, atomic_write_layout, build_cell
 from .errors import FlowError
 from .library import CellSpec
@@ -112,7 +112,7 @@ def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc") -> DrcRes
     blocks = drc_layout(gds_paths, gds)
     deck = kit_file(KIT_DRC)
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={DRC_TOP}", "--no_density",
-           f"--run_dir={run_dir}", f"--mp={os.cpu_count() or 2}"]
+           f"--run_dir={run_dir}", f"--mp={usable_cpus()}"]
     with open(run_dir / "run_drc.out", "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
     reports = sorted(run_dir.glob("*.lyrdb"))
