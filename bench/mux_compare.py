@@ -306,7 +306,7 @@ def run_corner(subjects: list[Subject], corner: str, workdir: Path, loads=LOADS_
 
 
 STAGE_NODES = {   # hand-written CDL node names along each path
-    "flintmux_mux2tg_1": {"A0": ["a0b", "n", "X"], "S+": ["SB", "n", "X"]},
+    "flintmux_mux2tg_1": {"A0": ["n", "nb", "X"], "S+": ["SB", "n", "nb", "X"]},
     "flintmux_mux2ti_1": {"A0": ["n", "X"], "S+": ["SB", "n", "X"]},
 }
 

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_1) {
-    area : 21.7728;
-    cell_leakage_power : 314.7;
+    area : 18.144;
+    cell_leakage_power : 236.7;
     leakage_power () {
-      value : 392;
+      value : 394.3;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 358;
+      value : 256;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 387.8;
+      value : 391.6;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 221;
+      value : 132.1;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 358;
+      value : 167.6;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 351.2;
+      value : 255.7;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 294.7;
+      value : 164.8;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 155.2;
+      value : 131.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07653, 0.08819, 0.1199, 0.1918, 0.349", \
-            "0.1062, 0.1177, 0.1494, 0.2218, 0.3797", \
-            "0.165, 0.1782, 0.212, 0.2851, 0.4434", \
-            "0.2777, 0.2962, 0.3403, 0.4189, 0.5776", \
-            "0.3605, 0.3831, 0.4381, 0.5278, 0.6905" \
+            "0.05331, 0.06169, 0.08893, 0.1591, 0.3162", \
+            "0.08448, 0.093, 0.1202, 0.1904, 0.3461", \
+            "0.1356, 0.147, 0.1758, 0.2462, 0.404", \
+            "0.2209, 0.2391, 0.2801, 0.3543, 0.5126", \
+            "0.2831, 0.3055, 0.3581, 0.4429, 0.6061" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02109, 0.03087, 0.06635, 0.1657, 0.3953", \
-            "0.02124, 0.0311, 0.06658, 0.1659, 0.3954", \
-            "0.02721, 0.0369, 0.0706, 0.1673, 0.3957", \
-            "0.04702, 0.05855, 0.09058, 0.1774, 0.3992", \
-            "0.06676, 0.08014, 0.116, 0.1965, 0.4085" \
+            "0.01184, 0.02105, 0.05855, 0.1608, 0.3914", \
+            "0.01307, 0.02182, 0.05871, 0.1608, 0.3915", \
+            "0.02155, 0.02923, 0.06152, 0.1618, 0.392", \
+            "0.04066, 0.05178, 0.08063, 0.1691, 0.3948", \
+            "0.05675, 0.07056, 0.1045, 0.1861, 0.4053" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08612, 0.09839, 0.1296, 0.1932, 0.3258", \
-            "0.1158, 0.128, 0.1592, 0.2233, 0.3564", \
-            "0.1747, 0.1883, 0.2219, 0.2877, 0.4215", \
-            "0.2796, 0.2977, 0.3405, 0.4138, 0.5501", \
-            "0.3521, 0.374, 0.4262, 0.5104, 0.6528" \
+            "0.05551, 0.06333, 0.08679, 0.1457, 0.2771", \
+            "0.08396, 0.09199, 0.1156, 0.1745, 0.3053", \
+            "0.1293, 0.1397, 0.1656, 0.2254, 0.3578", \
+            "0.1967, 0.2132, 0.2498, 0.3145, 0.4479", \
+            "0.2355, 0.256, 0.3033, 0.3786, 0.5178" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02328, 0.03217, 0.06127, 0.1381, 0.3181", \
-            "0.02339, 0.03238, 0.06151, 0.1384, 0.3185", \
-            "0.02951, 0.03843, 0.06654, 0.141, 0.319", \
-            "0.04908, 0.05903, 0.0866, 0.1547, 0.3252", \
-            "0.06883, 0.08013, 0.1102, 0.1753, 0.3378" \
+            "0.01083, 0.01836, 0.04769, 0.1285, 0.3116", \
+            "0.01192, 0.01917, 0.04799, 0.1288, 0.312", \
+            "0.01941, 0.02605, 0.05175, 0.1304, 0.3124", \
+            "0.03778, 0.04677, 0.0703, 0.1392, 0.3167", \
+            "0.05384, 0.06504, 0.09259, 0.1572, 0.3292" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07392, 0.08546, 0.117, 0.1888, 0.346", \
-            "0.1045, 0.1159, 0.1474, 0.2196, 0.3775", \
-            "0.1641, 0.1774, 0.2111, 0.2842, 0.4425", \
-            "0.2769, 0.2955, 0.3397, 0.4183, 0.577", \
-            "0.3596, 0.3823, 0.4374, 0.5271, 0.6897" \
+            "0.05614, 0.06452, 0.09178, 0.1619, 0.319", \
+            "0.08617, 0.09466, 0.1219, 0.1919, 0.3473", \
+            "0.1371, 0.1485, 0.1772, 0.2477, 0.4057", \
+            "0.222, 0.2402, 0.2812, 0.3554, 0.5138", \
+            "0.284, 0.3064, 0.359, 0.4438, 0.607" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0206, 0.03038, 0.06602, 0.1656, 0.3953", \
-            "0.02077, 0.03068, 0.0663, 0.1658, 0.3954", \
-            "0.02723, 0.03694, 0.07049, 0.1672, 0.3958", \
-            "0.04724, 0.0588, 0.0907, 0.1773, 0.3993", \
-            "0.06688, 0.08038, 0.1161, 0.1964, 0.4085" \
+            "0.01176, 0.02105, 0.05855, 0.1608, 0.3914", \
+            "0.01294, 0.02174, 0.05871, 0.161, 0.3914", \
+            "0.02145, 0.02915, 0.06147, 0.1619, 0.392", \
+            "0.04065, 0.05178, 0.08062, 0.1692, 0.3949", \
+            "0.05678, 0.07053, 0.1045, 0.1861, 0.4054" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.089, 0.1013, 0.1325, 0.1961, 0.3287", \
-            "0.118, 0.1302, 0.1614, 0.2255, 0.3587", \
-            "0.1758, 0.1894, 0.223, 0.2888, 0.4227", \
-            "0.28, 0.2981, 0.3408, 0.414, 0.5503", \
-            "0.3522, 0.374, 0.4261, 0.5102, 0.6526" \
+            "0.05273, 0.06055, 0.084, 0.1428, 0.2742", \
+            "0.08287, 0.09094, 0.1146, 0.1736, 0.3046", \
+            "0.1287, 0.1391, 0.1651, 0.2249, 0.3575", \
+            "0.1967, 0.2132, 0.2498, 0.3145, 0.4481", \
+            "0.2357, 0.2562, 0.3035, 0.3788, 0.518" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02329, 0.03222, 0.0613, 0.1381, 0.318", \
-            "0.02341, 0.03243, 0.06155, 0.1385, 0.3185", \
-            "0.02935, 0.03835, 0.06652, 0.1412, 0.3191", \
-            "0.04875, 0.05868, 0.08635, 0.1545, 0.3253", \
-            "0.06851, 0.07982, 0.11, 0.1752, 0.3379" \
+            "0.01077, 0.01832, 0.04767, 0.1286, 0.3116", \
+            "0.01202, 0.01925, 0.04795, 0.1288, 0.312", \
+            "0.01944, 0.0261, 0.05183, 0.1307, 0.3125", \
+            "0.03777, 0.04676, 0.07029, 0.1394, 0.3169", \
+            "0.05383, 0.06507, 0.09256, 0.1571, 0.3293" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05918, 0.07065, 0.1022, 0.1739, 0.3313", \
-            "0.08669, 0.09794, 0.1293, 0.2013, 0.3589", \
-            "0.1325, 0.1461, 0.1802, 0.2537, 0.4123", \
-            "0.2157, 0.2342, 0.279, 0.3579, 0.517", \
-            "0.2754, 0.2974, 0.3519, 0.4423, 0.6063" \
+            "0.0774, 0.08576, 0.113, 0.1832, 0.3406", \
+            "0.1076, 0.116, 0.1434, 0.2145, 0.3722", \
+            "0.153, 0.1614, 0.1888, 0.2597, 0.4204", \
+            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991", \
+            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01903, 0.02923, 0.06556, 0.1655, 0.3953", \
-            "0.02005, 0.02993, 0.06595, 0.1656, 0.3957", \
-            "0.02854, 0.03845, 0.07173, 0.1686, 0.3966", \
-            "0.04994, 0.06168, 0.09425, 0.1801, 0.4015", \
-            "0.07102, 0.08391, 0.1206, 0.2018, 0.4146" \
+            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913", \
+            "0.01177, 0.0211, 0.0586, 0.1609, 0.3917", \
+            "0.01185, 0.02115, 0.05862, 0.161, 0.3914", \
+            "0.01245, 0.02152, 0.05873, 0.161, 0.3917", \
+            "0.01324, 0.02204, 0.05885, 0.161, 0.3917" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07227, 0.08438, 0.1154, 0.1789, 0.3115", \
-            "0.098, 0.1097, 0.1404, 0.2042, 0.3368", \
-            "0.1451, 0.1588, 0.1926, 0.2591, 0.3937", \
-            "0.2314, 0.2494, 0.2928, 0.366, 0.5023", \
-            "0.2964, 0.3175, 0.37, 0.4551, 0.5981" \
+            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032", \
+            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336", \
+            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797", \
+            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517", \
+            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02133, 0.03054, 0.06041, 0.1379, 0.3181", \
-            "0.02131, 0.03063, 0.06059, 0.138, 0.3182", \
-            "0.03033, 0.0394, 0.06762, 0.143, 0.3203", \
-            "0.05178, 0.06221, 0.09057, 0.1575, 0.328", \
-            "0.07304, 0.08446, 0.1165, 0.1816, 0.3438" \
+            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116", \
+            "0.01079, 0.01842, 0.04773, 0.1287, 0.312", \
+            "0.01088, 0.01848, 0.04781, 0.1287, 0.312", \
+            "0.01141, 0.01887, 0.04797, 0.1288, 0.3121", \
+            "0.01213, 0.01945, 0.04813, 0.1287, 0.3121" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09106, 0.1027, 0.1342, 0.2063, 0.3638", \
-            "0.1219, 0.1335, 0.1652, 0.2375, 0.3965", \
-            "0.1788, 0.1905, 0.222, 0.2933, 0.4526", \
-            "0.2697, 0.2824, 0.3152, 0.3879, 0.5463", \
-            "0.3303, 0.3444, 0.3788, 0.453, 0.6136" \
+            "0.06133, 0.0697, 0.09694, 0.1671, 0.3238", \
+            "0.08833, 0.09675, 0.124, 0.1943, 0.3506", \
+            "0.1284, 0.1371, 0.1646, 0.2352, 0.3936", \
+            "0.1977, 0.2079, 0.236, 0.3066, 0.4647", \
+            "0.2451, 0.257, 0.2865, 0.3571, 0.5152" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02157, 0.03129, 0.06659, 0.1657, 0.3953", \
-            "0.02165, 0.0314, 0.06675, 0.1659, 0.3957", \
-            "0.02207, 0.03164, 0.06635, 0.1652, 0.3953", \
-            "0.02631, 0.03552, 0.06919, 0.1669, 0.395", \
-            "0.03106, 0.04034, 0.07249, 0.1701, 0.3992" \
+            "0.01173, 0.02099, 0.05854, 0.1608, 0.3913", \
+            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917", \
+            "0.01336, 0.02216, 0.05892, 0.161, 0.3913", \
+            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918", \
+            "0.02208, 0.03018, 0.06224, 0.162, 0.3918" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09429, 0.1065, 0.1376, 0.2013, 0.334", \
-            "0.1252, 0.1374, 0.1685, 0.2327, 0.3668", \
-            "0.1844, 0.1964, 0.2271, 0.2901, 0.424", \
-            "0.2864, 0.2992, 0.3311, 0.3957, 0.5295", \
-            "0.3607, 0.3744, 0.4079, 0.4744, 0.6115" \
+            "0.05774, 0.06558, 0.08901, 0.1478, 0.2794", \
+            "0.0844, 0.09227, 0.1158, 0.1751, 0.306", \
+            "0.1251, 0.1333, 0.1572, 0.2165, 0.3499", \
+            "0.1988, 0.2082, 0.2334, 0.2931, 0.4255", \
+            "0.2519, 0.2628, 0.2894, 0.3495, 0.4819" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02334, 0.03232, 0.06143, 0.1382, 0.3181", \
-            "0.02336, 0.03237, 0.06146, 0.1382, 0.3182", \
-            "0.02313, 0.03202, 0.0606, 0.1369, 0.3181", \
-            "0.02651, 0.03523, 0.06354, 0.1391, 0.3176", \
-            "0.031, 0.03956, 0.06717, 0.1435, 0.3244" \
+            "0.01073, 0.01829, 0.04766, 0.1285, 0.3116", \
+            "0.0109, 0.01849, 0.04781, 0.1287, 0.3119", \
+            "0.01211, 0.01947, 0.04824, 0.1288, 0.312", \
+            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123", \
+            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09106, 0.1027, 0.1342, 0.2063, 0.3638", \
-            "0.1219, 0.1335, 0.1652, 0.2375, 0.3965", \
-            "0.1788, 0.1905, 0.222, 0.2933, 0.4526", \
-            "0.2697, 0.2824, 0.3152, 0.3879, 0.5463", \
-            "0.3303, 0.3444, 0.3788, 0.453, 0.6136" \
+            "0.0774, 0.08576, 0.113, 0.1832, 0.3406", \
+            "0.1076, 0.116, 0.1434, 0.2145, 0.3722", \
+            "0.153, 0.1614, 0.1888, 0.2597, 0.4204", \
+            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991", \
+            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02157, 0.03129, 0.06659, 0.1657, 0.3953", \
-            "0.02165, 0.0314, 0.06675, 0.1659, 0.3957", \
-            "0.02854, 0.03845, 0.07173, 0.1686, 0.3966", \
-            "0.04994, 0.06168, 0.09425, 0.1801, 0.4015", \
-            "0.07102, 0.08391, 0.1206, 0.2018, 0.4146" \
+            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913", \
+            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917", \
+            "0.01336, 0.02216, 0.05892, 0.161, 0.3914", \
+            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918", \
+            "0.02208, 0.03018, 0.06224, 0.162, 0.3918" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09429, 0.1065, 0.1376, 0.2013, 0.334", \
-            "0.1252, 0.1374, 0.1685, 0.2327, 0.3668", \
-            "0.1844, 0.1964, 0.2271, 0.2901, 0.424", \
-            "0.2864, 0.2992, 0.3311, 0.3957, 0.5295", \
-            "0.3607, 0.3744, 0.4079, 0.4744, 0.6115" \
+            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032", \
+            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336", \
+            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797", \
+            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517", \
+            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02334, 0.03232, 0.06143, 0.1382, 0.3181", \
-            "0.02336, 0.03237, 0.06146, 0.1382, 0.3182", \
-            "0.03033, 0.0394, 0.06762, 0.143, 0.3203", \
-            "0.05178, 0.06221, 0.09057, 0.1575, 0.328", \
-            "0.07304, 0.08446, 0.1165, 0.1816, 0.3438" \
+            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116", \
+            "0.0109, 0.01849, 0.04781, 0.1287, 0.312", \
+            "0.01211, 0.01947, 0.04824, 0.1288, 0.312", \
+            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123", \
+            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01233, 0.01251, 0.01295, 0.01324, 0.01345", \
-            "0.01218, 0.01228, 0.01262, 0.01293, 0.01294", \
-            "0.01353, 0.01345, 0.01353, 0.01382, 0.01417", \
-            "0.02249, 0.02197, 0.02149, 0.02136, 0.02148", \
-            "0.03605, 0.03513, 0.03409, 0.03354, 0.0334" \
+            "-0.0003122, 0.00001308, 0.0003966, 0.0005425, 0.0005081", \
+            "0.00001018, 0.0001628, 0.0004443, 0.0007857, 0.0007458", \
+            "0.002673, 0.002639, 0.002751, 0.002963, 0.002894", \
+            "0.01509, 0.01465, 0.01432, 0.01429, 0.01444", \
+            "0.03204, 0.03124, 0.03044, 0.03007, 0.03" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02158, 0.02168, 0.02213, 0.02252, 0.02258", \
-            "0.02143, 0.02151, 0.02186, 0.02223, 0.02242", \
-            "0.02303, 0.02288, 0.02297, 0.02329, 0.02363", \
-            "0.03243, 0.03177, 0.03123, 0.03116, 0.03133", \
-            "0.0462, 0.04515, 0.04394, 0.04345, 0.04339" \
+            "0.01822, 0.01846, 0.01876, 0.01872, 0.01907", \
+            "0.0184, 0.01861, 0.01897, 0.0192, 0.01891", \
+            "0.02098, 0.02099, 0.02118, 0.02142, 0.02136", \
+            "0.03344, 0.03298, 0.03275, 0.03282, 0.03298", \
+            "0.05052, 0.0497, 0.04893, 0.0487, 0.04874" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007924, 0.008107, 0.008571, 0.00886, 0.009082", \
-            "0.007721, 0.007839, 0.008236, 0.008523, 0.008654", \
-            "0.009048, 0.008973, 0.009057, 0.009352, 0.009657", \
-            "0.01801, 0.01748, 0.017, 0.01688, 0.017", \
-            "0.03157, 0.03064, 0.0296, 0.02905, 0.02891" \
+            "0.003007, 0.003186, 0.003548, 0.003696, 0.003759", \
+            "0.003247, 0.003394, 0.00368, 0.003988, 0.003957", \
+            "0.00594, 0.005907, 0.006022, 0.006238, 0.006174", \
+            "0.01838, 0.01793, 0.01761, 0.01757, 0.01773", \
+            "0.03532, 0.03453, 0.03373, 0.03336, 0.03329" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02604, 0.02603, 0.02663, 0.02708, 0.02696", \
-            "0.02586, 0.02593, 0.02631, 0.02666, 0.02663", \
-            "0.02745, 0.02729, 0.02738, 0.0277, 0.02807", \
-            "0.03683, 0.03617, 0.03564, 0.03557, 0.03574", \
-            "0.05061, 0.04955, 0.04836, 0.04786, 0.04781" \
+            "0.01463, 0.01508, 0.01535, 0.01546, 0.01563", \
+            "0.01506, 0.01526, 0.01556, 0.01588, 0.01563", \
+            "0.01766, 0.01767, 0.01786, 0.0181, 0.01804", \
+            "0.03014, 0.02969, 0.02945, 0.02952, 0.02968", \
+            "0.04722, 0.04641, 0.04564, 0.04541, 0.04546" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006003, 0.006378, 0.006908, 0.007134, 0.007237", \
-            "0.005123, 0.00529, 0.005702, 0.006075, 0.00613", \
-            "0.007731, 0.007665, 0.00781, 0.008129, 0.00839", \
-            "0.02453, 0.02393, 0.02351, 0.02349, 0.02366", \
-            "0.04928, 0.04821, 0.04714, 0.04672, 0.04669" \
+            "0.002517, 0.002915, 0.003164, 0.003326, 0.003572", \
+            "0.002463, 0.0027, 0.002515, 0.002737, 0.003433", \
+            "0.003928, 0.00416, 0.004499, 0.004557, 0.003758", \
+            "0.01249, 0.01268, 0.013, 0.01327, 0.01245", \
+            "0.02503, 0.02519, 0.02549, 0.02565, 0.0252" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02981, 0.03002, 0.03054, 0.03024, 0.03096", \
-            "0.02913, 0.02928, 0.02972, 0.02999, 0.03", \
-            "0.0322, 0.03206, 0.03222, 0.03261, 0.03281", \
-            "0.04949, 0.04876, 0.04825, 0.04829, 0.04854", \
-            "0.07443, 0.07324, 0.07194, 0.07157, 0.07162" \
+            "0.02772, 0.02809, 0.02842, 0.02854, 0.02927", \
+            "0.0279, 0.02809, 0.02855, 0.02817, 0.02879", \
+            "0.0295, 0.02978, 0.03011, 0.03024, 0.02864", \
+            "0.03822, 0.03848, 0.03882, 0.03908, 0.04047", \
+            "0.05085, 0.05107, 0.05141, 0.05175, 0.05263" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03337, 0.0334, 0.03354, 0.03395, 0.03432", \
-            "0.03369, 0.03382, 0.03406, 0.0344, 0.03515", \
-            "0.03659, 0.03666, 0.03689, 0.03714, 0.03761", \
-            "0.05037, 0.05032, 0.05039, 0.05071, 0.0509", \
-            "0.07102, 0.07087, 0.07076, 0.07098, 0.07126" \
+            "0.01363, 0.014, 0.01438, 0.01405, 0.01452", \
+            "0.01366, 0.01387, 0.01418, 0.0144, 0.01398", \
+            "0.01551, 0.01566, 0.01597, 0.01605, 0.01633", \
+            "0.0254, 0.02546, 0.02567, 0.0259, 0.02609", \
+            "0.03949, 0.03948, 0.03963, 0.0399, 0.04008" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01688, 0.017, 0.0173, 0.01766, 0.01799", \
-            "0.01706, 0.01716, 0.01749, 0.01787, 0.0176", \
-            "0.01962, 0.0197, 0.02002, 0.02038, 0.02079", \
-            "0.03305, 0.03299, 0.03313, 0.03346, 0.03384", \
-            "0.05366, 0.05344, 0.05336, 0.05352, 0.05385" \
+            "0.01264, 0.01287, 0.0132, 0.01331, 0.01332", \
+            "0.01227, 0.01254, 0.01288, 0.01313, 0.01248", \
+            "0.01397, 0.01419, 0.01453, 0.01484, 0.01507", \
+            "0.02376, 0.02385, 0.02414, 0.02442, 0.02481", \
+            "0.03782, 0.03783, 0.03805, 0.03832, 0.03871" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01969, 0.01989, 0.02023, 0.02054, 0.02078", \
-            "0.01941, 0.01955, 0.01988, 0.02024, 0.02064", \
-            "0.02216, 0.02216, 0.02235, 0.02263, 0.023", \
-            "0.03745, 0.03713, 0.03695, 0.0371, 0.03728", \
-            "0.06015, 0.05954, 0.05895, 0.05885, 0.05898" \
+            "0.008072, 0.008459, 0.008772, 0.008686, 0.009045", \
+            "0.008059, 0.008286, 0.008347, 0.008568, 0.008706", \
+            "0.009718, 0.009912, 0.01023, 0.0103, 0.01005", \
+            "0.01895, 0.01907, 0.01933, 0.01959, 0.01927", \
+            "0.03226, 0.03233, 0.03256, 0.03278, 0.03264" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02335, 0.02351, 0.02392, 0.02395, 0.02448", \
-            "0.02309, 0.02322, 0.0236, 0.02393, 0.0238", \
-            "0.02591, 0.02588, 0.02612, 0.0265, 0.0268", \
-            "0.04127, 0.04087, 0.04069, 0.04087, 0.04119", \
-            "0.06405, 0.06334, 0.06265, 0.06255, 0.06273" \
+            "0.02018, 0.02048, 0.02081, 0.02092, 0.0213", \
+            "0.02008, 0.02032, 0.02071, 0.02065, 0.02063", \
+            "0.02174, 0.02198, 0.02232, 0.02254, 0.02185", \
+            "0.03099, 0.03117, 0.03148, 0.03175, 0.03264", \
+            "0.04433, 0.04445, 0.04473, 0.04503, 0.04567" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005401;
-      rise_capacitance : 0.005401;
-      rise_capacitance_range (0.0054, 0.005401);
-      fall_capacitance : 0.005401;
-      fall_capacitance_range (0.005401, 0.005401);
+      capacitance : 0.006193;
+      rise_capacitance : 0.006193;
+      rise_capacitance_range (0.002163, 0.01022);
+      fall_capacitance : 0.006192;
+      fall_capacitance_range (0.002163, 0.01022);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001839");
+          values ("-0.0007306");
         }
         fall_power (scalar) {
-          values ("0.009747");
+          values ("0.0007304");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005479;
-      rise_capacitance : 0.005478;
-      rise_capacitance_range (0.005415, 0.005541);
-      fall_capacitance : 0.005479;
-      fall_capacitance_range (0.005416, 0.005542);
+      capacitance : 0.00644;
+      rise_capacitance : 0.00644;
+      rise_capacitance_range (0.002273, 0.01061);
+      fall_capacitance : 0.00644;
+      fall_capacitance_range (0.002273, 0.01061);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008116");
+          values ("-0.002089");
         }
         fall_power (scalar) {
-          values ("0.008687");
+          values ("0.002088");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01172;
-      rise_capacitance : 0.01172;
-      rise_capacitance_range (0.009872, 0.01357);
-      fall_capacitance : 0.01172;
-      fall_capacitance_range (0.009872, 0.01357);
+      capacitance : 0.006858;
+      rise_capacitance : 0.006858;
+      rise_capacitance_range (0.005647, 0.008064);
+      fall_capacitance : 0.006858;
+      fall_capacitance_range (0.005648, 0.008065);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002914");
+          values ("-0.001601");
         }
         fall_power (scalar) {
-          values ("0.0176");
+          values ("0.01182");
         }
       }
     }

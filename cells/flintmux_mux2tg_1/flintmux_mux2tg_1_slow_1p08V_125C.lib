@@ -50,38 +50,38 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_1) {
-    area : 21.7728;
-    cell_leakage_power : 1428;
+    area : 18.144;
+    cell_leakage_power : 1037;
     leakage_power () {
-      value : 808.6;
+      value : 1101;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1079;
+      value : 1358;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1561;
+      value : 1005;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1678;
+      value : 1071;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1412;
+      value : 808.9;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1831;
+      value : 1264;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1394;
+      value : 713.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1660;
+      value : 975.6;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1855, 0.2125, 0.2876, 0.4633, 0.8523", \
-            "0.2196, 0.2467, 0.3218, 0.4974, 0.8865", \
-            "0.3175, 0.3445, 0.4195, 0.596, 0.9855", \
-            "0.5686, 0.604, 0.6895, 0.8692, 1.259", \
-            "0.766, 0.8117, 0.9142, 1.101, 1.491" \
+            "0.1251, 0.145, 0.2115, 0.3844, 0.7738", \
+            "0.1583, 0.1781, 0.2447, 0.4179, 0.8061", \
+            "0.2612, 0.2817, 0.3484, 0.5218, 0.9102", \
+            "0.4806, 0.5122, 0.5854, 0.7586, 1.147", \
+            "0.6388, 0.6828, 0.7735, 0.9485, 1.336" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04911, 0.07201, 0.1577, 0.3991, 0.9538", \
-            "0.04925, 0.07221, 0.158, 0.3992, 0.9539", \
-            "0.05012, 0.07291, 0.1583, 0.3992, 0.9539", \
-            "0.0769, 0.09883, 0.1758, 0.4057, 0.9553", \
-            "0.1087, 0.1334, 0.2056, 0.4186, 0.9596" \
+            "0.02746, 0.05028, 0.1414, 0.3882, 0.9441", \
+            "0.02758, 0.05037, 0.1415, 0.3883, 0.9441", \
+            "0.03202, 0.05291, 0.1419, 0.3885, 0.9441", \
+            "0.06325, 0.08027, 0.1526, 0.3916, 0.9455", \
+            "0.09435, 0.1154, 0.1773, 0.3981, 0.9481" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2123, 0.2432, 0.3188, 0.4756, 0.8076", \
-            "0.2475, 0.2771, 0.3526, 0.509, 0.8415", \
-            "0.3461, 0.3756, 0.4513, 0.6094, 0.9421", \
-            "0.5946, 0.6311, 0.7175, 0.8825, 1.217", \
-            "0.7817, 0.8266, 0.9281, 1.104, 1.441" \
+            "0.1312, 0.15, 0.2078, 0.3549, 0.6861", \
+            "0.1598, 0.1785, 0.2363, 0.3829, 0.7128", \
+            "0.2577, 0.2774, 0.3361, 0.484, 0.8141", \
+            "0.4621, 0.4908, 0.5576, 0.7067, 1.038", \
+            "0.6024, 0.6417, 0.7236, 0.8764, 1.207" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05705, 0.0781, 0.1477, 0.3342, 0.7712", \
-            "0.05714, 0.07827, 0.1479, 0.3347, 0.7712", \
-            "0.05777, 0.07888, 0.1487, 0.3349, 0.7713", \
-            "0.08323, 0.1041, 0.1693, 0.3464, 0.7748", \
-            "0.1136, 0.1364, 0.1998, 0.3653, 0.7836" \
+            "0.02573, 0.04417, 0.1156, 0.3118, 0.7549", \
+            "0.02582, 0.04425, 0.1158, 0.3122, 0.7549", \
+            "0.02996, 0.04735, 0.1166, 0.3121, 0.7549", \
+            "0.05777, 0.07261, 0.1306, 0.3176, 0.7578", \
+            "0.08763, 0.1049, 0.155, 0.3261, 0.7613" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1789, 0.2056, 0.2802, 0.4558, 0.8447", \
-            "0.2134, 0.2401, 0.3148, 0.4902, 0.8793", \
-            "0.3139, 0.3404, 0.415, 0.5913, 0.9809", \
-            "0.5669, 0.6023, 0.6877, 0.8674, 1.257", \
-            "0.7642, 0.8099, 0.9126, 1.099, 1.489" \
+            "0.1333, 0.1532, 0.2198, 0.3927, 0.7817", \
+            "0.1628, 0.1827, 0.2492, 0.4224, 0.8106", \
+            "0.2647, 0.2852, 0.3519, 0.5251, 0.9136", \
+            "0.484, 0.5155, 0.5887, 0.7621, 1.151", \
+            "0.6421, 0.686, 0.7766, 0.9517, 1.34" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04778, 0.07082, 0.1569, 0.3989, 0.9537", \
-            "0.04795, 0.071, 0.1573, 0.3992, 0.9539", \
-            "0.04913, 0.07181, 0.1576, 0.399, 0.9539", \
-            "0.07702, 0.09893, 0.1756, 0.4058, 0.9554", \
-            "0.1091, 0.1339, 0.2058, 0.4187, 0.9599" \
+            "0.02746, 0.05027, 0.1414, 0.3881, 0.944", \
+            "0.02757, 0.05035, 0.1414, 0.3885, 0.944", \
+            "0.03181, 0.05278, 0.1418, 0.3884, 0.944", \
+            "0.06298, 0.08007, 0.1527, 0.392, 0.9458", \
+            "0.09415, 0.1152, 0.1772, 0.3983, 0.9485" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2192, 0.2498, 0.3255, 0.4822, 0.8143", \
-            "0.2536, 0.2833, 0.3589, 0.5153, 0.8478", \
-            "0.3506, 0.3801, 0.4559, 0.614, 0.9467", \
-            "0.5965, 0.633, 0.7195, 0.8845, 1.219", \
-            "0.7828, 0.8276, 0.929, 1.105, 1.442" \
+            "0.1216, 0.1404, 0.1982, 0.3452, 0.6764", \
+            "0.1551, 0.1739, 0.2316, 0.3781, 0.7081", \
+            "0.2553, 0.2752, 0.334, 0.4819, 0.812", \
+            "0.4607, 0.4894, 0.5563, 0.7056, 1.037", \
+            "0.6018, 0.641, 0.723, 0.8759, 1.206" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05723, 0.07826, 0.1478, 0.3342, 0.7713", \
-            "0.05736, 0.07841, 0.1483, 0.3344, 0.7711", \
-            "0.05788, 0.07907, 0.1486, 0.3347, 0.7712", \
-            "0.08286, 0.1039, 0.1693, 0.3467, 0.7749", \
-            "0.113, 0.1359, 0.1995, 0.3653, 0.784" \
+            "0.02563, 0.04408, 0.1156, 0.3118, 0.7549", \
+            "0.02573, 0.04419, 0.1156, 0.3122, 0.7548", \
+            "0.03021, 0.04758, 0.1168, 0.3119, 0.7548", \
+            "0.05781, 0.07273, 0.1309, 0.3181, 0.7583", \
+            "0.0876, 0.1048, 0.1551, 0.3264, 0.7619" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1409, 0.1676, 0.2425, 0.4179, 0.8067", \
-            "0.1702, 0.1967, 0.2713, 0.4471, 0.8361", \
-            "0.2592, 0.2865, 0.3615, 0.5379, 0.9273", \
-            "0.4495, 0.487, 0.5742, 0.754, 1.145", \
-            "0.5894, 0.637, 0.742, 0.9282, 1.317" \
+            "0.1819, 0.2017, 0.2683, 0.4409, 0.8311", \
+            "0.2172, 0.2371, 0.3038, 0.4776, 0.8658", \
+            "0.3096, 0.3295, 0.3964, 0.5709, 0.9591", \
+            "0.4943, 0.5142, 0.581, 0.7557, 1.144", \
+            "0.6311, 0.6511, 0.7179, 0.8921, 1.28" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04512, 0.06896, 0.1563, 0.3989, 0.9536", \
-            "0.04489, 0.06898, 0.1566, 0.3991, 0.9538", \
-            "0.05036, 0.07301, 0.1579, 0.3993, 0.9539", \
-            "0.08553, 0.1076, 0.1812, 0.4097, 0.9582", \
-            "0.12, 0.1449, 0.2149, 0.4233, 0.9639" \
+            "0.02748, 0.0503, 0.1414, 0.3882, 0.9441", \
+            "0.02753, 0.05036, 0.1415, 0.3883, 0.9441", \
+            "0.02751, 0.05036, 0.1414, 0.3883, 0.9442", \
+            "0.02793, 0.0506, 0.1415, 0.3883, 0.9441", \
+            "0.02878, 0.05109, 0.1416, 0.3886, 0.944" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1792, 0.2094, 0.2849, 0.4418, 0.774", \
-            "0.2041, 0.2333, 0.3085, 0.4651, 0.7974", \
-            "0.2923, 0.3211, 0.3961, 0.5537, 0.8864", \
-            "0.4855, 0.5236, 0.6114, 0.777, 1.115", \
-            "0.6245, 0.671, 0.7743, 0.9488, 1.286" \
+            "0.1917, 0.2105, 0.2683, 0.4152, 0.7463", \
+            "0.226, 0.2448, 0.3028, 0.4511, 0.781", \
+            "0.3194, 0.3382, 0.3964, 0.5454, 0.8753", \
+            "0.4996, 0.5184, 0.5766, 0.7253, 1.055", \
+            "0.6265, 0.6455, 0.7039, 0.8523, 1.182" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05356, 0.07527, 0.1464, 0.3339, 0.7711", \
-            "0.05296, 0.07484, 0.1464, 0.3342, 0.7712", \
-            "0.05598, 0.07672, 0.147, 0.3344, 0.7712", \
-            "0.09131, 0.1122, 0.1755, 0.3525, 0.7804", \
-            "0.1246, 0.1481, 0.2097, 0.371, 0.7897" \
+            "0.02576, 0.04418, 0.1156, 0.3118, 0.7548", \
+            "0.02575, 0.04424, 0.1157, 0.3123, 0.7549", \
+            "0.02581, 0.04424, 0.1158, 0.3121, 0.7549", \
+            "0.02623, 0.04457, 0.1159, 0.3123, 0.7549", \
+            "0.02695, 0.0451, 0.116, 0.3122, 0.7549" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2199, 0.2506, 0.3252, 0.5012, 0.891", \
-            "0.2561, 0.283, 0.3578, 0.5335, 0.9228", \
-            "0.3587, 0.3858, 0.4609, 0.6378, 1.027", \
-            "0.5877, 0.6155, 0.6908, 0.8663, 1.254", \
-            "0.7484, 0.7779, 0.8552, 1.032, 1.42" \
+            "0.1417, 0.1615, 0.2281, 0.4004, 0.7895", \
+            "0.1757, 0.1956, 0.2623, 0.4354, 0.8235", \
+            "0.2612, 0.2812, 0.3479, 0.5222, 0.9104", \
+            "0.4289, 0.4502, 0.5174, 0.6914, 1.08", \
+            "0.5478, 0.5715, 0.6397, 0.8136, 1.202" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04992, 0.07268, 0.158, 0.3992, 0.9536", \
-            "0.05003, 0.07287, 0.1582, 0.3993, 0.9538", \
-            "0.05028, 0.0729, 0.1583, 0.3993, 0.9539", \
-            "0.05389, 0.07565, 0.1588, 0.3969, 0.9518", \
-            "0.06085, 0.08136, 0.1626, 0.3994, 0.9504" \
+            "0.02729, 0.0502, 0.1414, 0.3881, 0.9441", \
+            "0.02736, 0.05027, 0.1415, 0.3885, 0.944", \
+            "0.02825, 0.05081, 0.1416, 0.3883, 0.9442", \
+            "0.03432, 0.05463, 0.1428, 0.3885, 0.9441", \
+            "0.04166, 0.06032, 0.1446, 0.3893, 0.9442" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.233, 0.2625, 0.3379, 0.4952, 0.8285", \
-            "0.2666, 0.2962, 0.3715, 0.528, 0.8605", \
-            "0.3671, 0.3967, 0.4724, 0.6305, 0.9631", \
-            "0.6008, 0.6304, 0.7057, 0.8619, 1.191", \
-            "0.7756, 0.8064, 0.8834, 1.041, 1.372" \
+            "0.1316, 0.1504, 0.2081, 0.3547, 0.6853", \
+            "0.1664, 0.1852, 0.243, 0.3896, 0.7195", \
+            "0.2496, 0.2685, 0.3266, 0.4749, 0.8049", \
+            "0.4198, 0.4401, 0.4997, 0.6479, 0.9779", \
+            "0.5459, 0.5683, 0.6297, 0.7785, 1.108" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05727, 0.07847, 0.1481, 0.3342, 0.7713", \
-            "0.05737, 0.07857, 0.1483, 0.3347, 0.7712", \
-            "0.05732, 0.07852, 0.1482, 0.3345, 0.7712", \
-            "0.05861, 0.0793, 0.1477, 0.3304, 0.7673", \
-            "0.06389, 0.08398, 0.1514, 0.3341, 0.7662" \
+            "0.02559, 0.04406, 0.1156, 0.3118, 0.7549", \
+            "0.02563, 0.04416, 0.1156, 0.3123, 0.7549", \
+            "0.02638, 0.04471, 0.116, 0.3121, 0.7548", \
+            "0.03181, 0.04893, 0.1178, 0.3124, 0.755", \
+            "0.03861, 0.0548, 0.1211, 0.3134, 0.7549" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2199, 0.2506, 0.3252, 0.5012, 0.891", \
-            "0.2561, 0.283, 0.3578, 0.5335, 0.9228", \
-            "0.3587, 0.3858, 0.4609, 0.6378, 1.027", \
-            "0.5877, 0.6155, 0.6908, 0.8663, 1.254", \
-            "0.7484, 0.7779, 0.8552, 1.032, 1.42" \
+            "0.1819, 0.2017, 0.2683, 0.4409, 0.8311", \
+            "0.2172, 0.2371, 0.3038, 0.4776, 0.8658", \
+            "0.3096, 0.3295, 0.3964, 0.5709, 0.9591", \
+            "0.4943, 0.5142, 0.581, 0.7557, 1.144", \
+            "0.6311, 0.6511, 0.7179, 0.8921, 1.28" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04992, 0.07268, 0.158, 0.3992, 0.9536", \
-            "0.05003, 0.07287, 0.1582, 0.3993, 0.9538", \
-            "0.05036, 0.07301, 0.1583, 0.3993, 0.9539", \
-            "0.08553, 0.1076, 0.1812, 0.4097, 0.9582", \
-            "0.12, 0.1449, 0.2149, 0.4233, 0.9639" \
+            "0.02748, 0.0503, 0.1414, 0.3882, 0.9441", \
+            "0.02753, 0.05036, 0.1415, 0.3885, 0.9441", \
+            "0.02825, 0.05081, 0.1416, 0.3883, 0.9442", \
+            "0.03432, 0.05463, 0.1428, 0.3885, 0.9441", \
+            "0.04166, 0.06032, 0.1446, 0.3893, 0.9442" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.233, 0.2625, 0.3379, 0.4952, 0.8285", \
-            "0.2666, 0.2962, 0.3715, 0.528, 0.8605", \
-            "0.3671, 0.3967, 0.4724, 0.6305, 0.9631", \
-            "0.6008, 0.6304, 0.7057, 0.8619, 1.191", \
-            "0.7756, 0.8064, 0.8834, 1.041, 1.372" \
+            "0.1917, 0.2105, 0.2683, 0.4152, 0.7463", \
+            "0.226, 0.2448, 0.3028, 0.4511, 0.781", \
+            "0.3194, 0.3382, 0.3964, 0.5454, 0.8753", \
+            "0.4996, 0.5184, 0.5766, 0.7253, 1.055", \
+            "0.6265, 0.6455, 0.7039, 0.8523, 1.182" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05727, 0.07847, 0.1481, 0.3342, 0.7713", \
-            "0.05737, 0.07857, 0.1483, 0.3347, 0.7712", \
-            "0.05732, 0.07852, 0.1482, 0.3345, 0.7712", \
-            "0.09131, 0.1122, 0.1755, 0.3525, 0.7804", \
-            "0.1246, 0.1481, 0.2097, 0.371, 0.7897" \
+            "0.02576, 0.04418, 0.1156, 0.3118, 0.7549", \
+            "0.02575, 0.04424, 0.1157, 0.3123, 0.7549", \
+            "0.02638, 0.04471, 0.116, 0.3121, 0.7549", \
+            "0.03181, 0.04893, 0.1178, 0.3124, 0.755", \
+            "0.03861, 0.0548, 0.1211, 0.3134, 0.7549" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00762, 0.008559, 0.008846, 0.009063, 0.009176", \
-            "0.0082, 0.00834, 0.008611, 0.008771, 0.008859", \
-            "0.008069, 0.008163, 0.008372, 0.008559, 0.008702", \
-            "0.008746, 0.008744, 0.008826, 0.009005, 0.009183", \
-            "0.01023, 0.01014, 0.01011, 0.01021, 0.01037" \
+            "0.00006058, 0.0002169, 0.0004163, 0.0004967, 0.0008593", \
+            "-0.0001517, -0.000002723, 0.0001651, 0.0001247, 0.0001415", \
+            "-0.0000606, 0.00003663, 0.0002126, 0.000309, 0.0003745", \
+            "0.001414, 0.001424, 0.00151, 0.001635, 0.001738", \
+            "0.003722, 0.00366, 0.003671, 0.003763, 0.003865" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01104, 0.01425, 0.01457, 0.01463, 0.0144", \
-            "0.01387, 0.01403, 0.01431, 0.0144, 0.01439", \
-            "0.01377, 0.01386, 0.01412, 0.01435, 0.01448", \
-            "0.01448, 0.01446, 0.01454, 0.01475, 0.01494", \
-            "0.01594, 0.01581, 0.01576, 0.01588, 0.01606" \
+            "0.0119, 0.01208, 0.01228, 0.01225, 0.01243", \
+            "0.01176, 0.01194, 0.01208, 0.01187, 0.0121", \
+            "0.01178, 0.01192, 0.01212, 0.01222, 0.01227", \
+            "0.01311, 0.01314, 0.01326, 0.01342, 0.01352", \
+            "0.01533, 0.01527, 0.01529, 0.01542, 0.01553" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005321, 0.005809, 0.006104, 0.006309, 0.00643", \
-            "0.005429, 0.005577, 0.005859, 0.006042, 0.006125", \
-            "0.005271, 0.005368, 0.005581, 0.005779, 0.005919", \
-            "0.005932, 0.005929, 0.006014, 0.006193, 0.006372", \
-            "0.007408, 0.007323, 0.007294, 0.007397, 0.007554" \
+            "0.001954, 0.002115, 0.002317, 0.002397, 0.002742", \
+            "0.001807, 0.001958, 0.002138, 0.002103, 0.002114", \
+            "0.001923, 0.002022, 0.002201, 0.002295, 0.00236", \
+            "0.003417, 0.003428, 0.003515, 0.003642, 0.003746", \
+            "0.005732, 0.00567, 0.005681, 0.005774, 0.005876" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01303, 0.01703, 0.01736, 0.01749, 0.0172", \
-            "0.01666, 0.01684, 0.01712, 0.01702, 0.01693", \
-            "0.01656, 0.01665, 0.01691, 0.01714, 0.01727", \
-            "0.01725, 0.01723, 0.01731, 0.01752, 0.01771", \
-            "0.01871, 0.01858, 0.01853, 0.01865, 0.01883" \
+            "0.00985, 0.01003, 0.01014, 0.01031, 0.009675", \
+            "0.009694, 0.009872, 0.01, 0.009846, 0.01003", \
+            "0.009741, 0.009873, 0.01007, 0.01018, 0.01021", \
+            "0.01108, 0.0111, 0.01122, 0.01138, 0.01148", \
+            "0.01329, 0.01323, 0.01326, 0.01339, 0.0135" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004796, 0.005148, 0.005467, 0.005682, 0.005699", \
-            "0.004027, 0.004214, 0.004508, 0.004556, 0.004597", \
-            "0.003579, 0.003697, 0.003947, 0.004207, 0.004331", \
-            "0.005047, 0.005054, 0.005172, 0.00537, 0.005542", \
-            "0.007993, 0.007904, 0.007918, 0.00806, 0.008217" \
+            "0.002165, 0.002343, 0.002527, 0.0026, 0.00242", \
+            "0.001896, 0.002048, 0.00223, 0.002606, 0.00263", \
+            "0.00184, 0.001991, 0.002146, 0.002229, 0.002244", \
+            "0.002634, 0.002775, 0.00296, 0.003152, 0.003182", \
+            "0.004103, 0.004232, 0.004421, 0.004685, 0.004715" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0185, 0.02021, 0.02053, 0.02097, 0.02094", \
-            "0.01909, 0.01933, 0.01963, 0.01939, 0.01936", \
-            "0.01881, 0.01893, 0.01919, 0.01946, 0.01955", \
-            "0.02028, 0.02027, 0.02039, 0.02062, 0.02079", \
-            "0.02314, 0.02301, 0.02301, 0.02317, 0.02334" \
+            "0.01804, 0.01819, 0.01836, 0.01841, 0.01951", \
+            "0.01774, 0.01791, 0.01807, 0.01872, 0.01792", \
+            "0.01774, 0.01791, 0.01811, 0.01796, 0.018", \
+            "0.01849, 0.01865, 0.01884, 0.01896, 0.01886", \
+            "0.01989, 0.02005, 0.02024, 0.0204, 0.02034" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01735, 0.02209, 0.02216, 0.0228, 0.02186", \
-            "0.02164, 0.02176, 0.02194, 0.02209, 0.02197", \
-            "0.02198, 0.02208, 0.02231, 0.02256, 0.02259", \
-            "0.02358, 0.02366, 0.02385, 0.02405, 0.02418", \
-            "0.02599, 0.02605, 0.02621, 0.02641, 0.02655" \
+            "0.009345, 0.009464, 0.009463, 0.009698, 0.01215", \
+            "0.008923, 0.009077, 0.009258, 0.01118, 0.005514", \
+            "0.008798, 0.008937, 0.009114, 0.009268, 0.009268", \
+            "0.009647, 0.009736, 0.009928, 0.01007, 0.01013", \
+            "0.01127, 0.01136, 0.01152, 0.0117, 0.01176" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007125, 0.01158, 0.01182, 0.01208, 0.01229", \
-            "0.01118, 0.01133, 0.01157, 0.01162, 0.01175", \
-            "0.01135, 0.01148, 0.01173, 0.01192, 0.01205", \
-            "0.01299, 0.01308, 0.0133, 0.01353, 0.01367", \
-            "0.01557, 0.01563, 0.01582, 0.01604, 0.0162" \
+            "0.00861, 0.008828, 0.008984, 0.009039, 0.009176", \
+            "0.008213, 0.008399, 0.008538, 0.008443, 0.008448", \
+            "0.008064, 0.008232, 0.008425, 0.008583, 0.008612", \
+            "0.008932, 0.009057, 0.009262, 0.009355, 0.0094", \
+            "0.0106, 0.0107, 0.01089, 0.01105, 0.01111" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01107, 0.01362, 0.01381, 0.01424, 0.01378", \
-            "0.01283, 0.01299, 0.01322, 0.01332, 0.01328", \
-            "0.01278, 0.01289, 0.01313, 0.01338, 0.01346", \
-            "0.01431, 0.01436, 0.01451, 0.01471, 0.01486", \
-            "0.01699, 0.01698, 0.01706, 0.01724, 0.01739" \
+            "0.005755, 0.005904, 0.005995, 0.006149, 0.007284", \
+            "0.005409, 0.005563, 0.005744, 0.006892, 0.004072", \
+            "0.005319, 0.005464, 0.00563, 0.005749, 0.005756", \
+            "0.006141, 0.006255, 0.006444, 0.00661, 0.006655", \
+            "0.007687, 0.007797, 0.00797, 0.008191, 0.00824" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01281, 0.0159, 0.01618, 0.01653, 0.01662", \
-            "0.01514, 0.01533, 0.0156, 0.01551, 0.01555", \
-            "0.01508, 0.01521, 0.01546, 0.01569, 0.0158", \
-            "0.01664, 0.01667, 0.01685, 0.01707, 0.01723", \
-            "0.01935, 0.01932, 0.01941, 0.01961, 0.01977" \
+            "0.01333, 0.01351, 0.01367, 0.01373, 0.01434", \
+            "0.01298, 0.01316, 0.0133, 0.01358, 0.01318", \
+            "0.0129, 0.01307, 0.01327, 0.01327, 0.01331", \
+            "0.01371, 0.01386, 0.01405, 0.01416, 0.01413", \
+            "0.01525, 0.01537, 0.01556, 0.01572, 0.01572" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005069;
-      rise_capacitance : 0.005069;
-      rise_capacitance_range (0.005069, 0.005069);
-      fall_capacitance : 0.005069;
-      fall_capacitance_range (0.005069, 0.005069);
+      capacitance : 0.006063;
+      rise_capacitance : 0.006063;
+      rise_capacitance_range (0.002316, 0.00981);
+      fall_capacitance : 0.006063;
+      fall_capacitance_range (0.002316, 0.00981);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001022");
+          values ("-0.0006043");
         }
         fall_power (scalar) {
-          values ("0.006193");
+          values ("0.0006041");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005147;
-      rise_capacitance : 0.005147;
-      rise_capacitance_range (0.005084, 0.00521);
-      fall_capacitance : 0.005147;
-      fall_capacitance_range (0.005084, 0.00521);
+      capacitance : 0.006311;
+      rise_capacitance : 0.006311;
+      rise_capacitance_range (0.002427, 0.01019);
+      fall_capacitance : 0.006311;
+      fall_capacitance_range (0.002427, 0.01019);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003512");
+          values ("-0.001499");
         }
         fall_power (scalar) {
-          values ("0.005496");
+          values ("0.001499");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01121;
-      rise_capacitance : 0.01121;
-      rise_capacitance_range (0.009513, 0.01291);
-      fall_capacitance : 0.01121;
-      fall_capacitance_range (0.009513, 0.01291);
+      capacitance : 0.006353;
+      rise_capacitance : 0.006353;
+      rise_capacitance_range (0.005293, 0.007409);
+      fall_capacitance : 0.006353;
+      fall_capacitance_range (0.005293, 0.00741);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001541");
+          values ("-0.0008896");
         }
         fall_power (scalar) {
-          values ("0.01147");
+          values ("0.007409");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_1) {
-    area : 21.7728;
-    cell_leakage_power : 223.3;
+    area : 18.144;
+    cell_leakage_power : 152.4;
     leakage_power () {
-      value : 196.3;
+      value : 174.8;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 208.9;
+      value : 165.2;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 269.8;
+      value : 173.8;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 227.4;
+      value : 141;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 235.8;
+      value : 129.6;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 281.5;
+      value : 165;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 188.1;
+      value : 128.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 178.8;
+      value : 140.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1142, 0.1315, 0.1795, 0.2917, 0.5385", \
-            "0.147, 0.1642, 0.2122, 0.325, 0.5735", \
-            "0.2281, 0.2463, 0.2954, 0.4083, 0.6572", \
-            "0.3993, 0.4252, 0.4853, 0.6021, 0.851", \
-            "0.527, 0.5596, 0.6344, 0.76, 1.009" \
+            "0.07956, 0.09234, 0.135, 0.2454, 0.4931", \
+            "0.1136, 0.1263, 0.1689, 0.2798, 0.527", \
+            "0.1924, 0.207, 0.2502, 0.3611, 0.6091", \
+            "0.3328, 0.3576, 0.4109, 0.5218, 0.7696", \
+            "0.4304, 0.4632, 0.5332, 0.6508, 0.8989" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03081, 0.04563, 0.1012, 0.2574, 0.6163", \
-            "0.03084, 0.0457, 0.1013, 0.2576, 0.6165", \
-            "0.03517, 0.04953, 0.1032, 0.258, 0.6165", \
-            "0.05882, 0.07441, 0.1224, 0.2657, 0.6189", \
-            "0.08274, 0.1014, 0.1501, 0.2802, 0.6227" \
+            "0.01758, 0.03225, 0.09113, 0.2508, 0.6105", \
+            "0.01779, 0.0324, 0.09124, 0.251, 0.6104", \
+            "0.02554, 0.03756, 0.09281, 0.2513, 0.6107", \
+            "0.05138, 0.06474, 0.1071, 0.2548, 0.6124", \
+            "0.0735, 0.09136, 0.134, 0.2657, 0.6156" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1345, 0.1532, 0.2002, 0.2954, 0.4931", \
-            "0.1668, 0.1854, 0.2324, 0.3279, 0.5269", \
-            "0.2494, 0.2689, 0.3169, 0.4134, 0.6131", \
-            "0.4156, 0.4413, 0.5004, 0.6052, 0.8075", \
-            "0.5345, 0.566, 0.6376, 0.7532, 0.9589" \
+            "0.08293, 0.09459, 0.1296, 0.2177, 0.4152", \
+            "0.1136, 0.1252, 0.1603, 0.2486, 0.4453", \
+            "0.1872, 0.2008, 0.2377, 0.3269, 0.5245", \
+            "0.3116, 0.3335, 0.3805, 0.4715, 0.6693", \
+            "0.3906, 0.4197, 0.4811, 0.5807, 0.7798" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03567, 0.04871, 0.09127, 0.2033, 0.4658", \
-            "0.03571, 0.04886, 0.0915, 0.2034, 0.4659", \
-            "0.03977, 0.05263, 0.09365, 0.2045, 0.4661", \
-            "0.06256, 0.07645, 0.1159, 0.2186, 0.4724", \
-            "0.08642, 0.1023, 0.1427, 0.2378, 0.4808" \
+            "0.01598, 0.02708, 0.06997, 0.188, 0.4551", \
+            "0.01612, 0.02726, 0.07012, 0.1882, 0.4552", \
+            "0.02291, 0.03283, 0.07304, 0.1892, 0.4553", \
+            "0.04662, 0.05718, 0.08934, 0.1952, 0.4588", \
+            "0.06813, 0.08214, 0.1148, 0.209, 0.4637" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.11, 0.127, 0.1748, 0.2868, 0.5336", \
-            "0.1435, 0.1604, 0.2082, 0.3208, 0.5692", \
-            "0.2264, 0.2446, 0.2935, 0.4063, 0.6553", \
-            "0.3982, 0.4241, 0.4843, 0.6011, 0.8501", \
-            "0.5257, 0.5584, 0.6333, 0.7589, 1.008" \
+            "0.0843, 0.09709, 0.1397, 0.2502, 0.4981", \
+            "0.116, 0.1288, 0.1714, 0.2823, 0.5299", \
+            "0.1947, 0.2093, 0.2525, 0.3635, 0.6115", \
+            "0.3348, 0.3596, 0.4129, 0.5239, 0.7718", \
+            "0.4322, 0.465, 0.535, 0.6526, 0.9008" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02993, 0.04488, 0.1007, 0.2573, 0.6163", \
-            "0.03003, 0.04505, 0.1009, 0.2575, 0.6165", \
-            "0.03486, 0.04926, 0.1031, 0.2578, 0.6164", \
-            "0.05909, 0.07463, 0.1223, 0.2657, 0.6191", \
-            "0.08314, 0.1018, 0.1502, 0.2801, 0.6228" \
+            "0.01758, 0.03224, 0.09113, 0.2508, 0.6105", \
+            "0.01777, 0.03241, 0.09118, 0.2509, 0.6105", \
+            "0.02536, 0.03746, 0.09279, 0.2513, 0.6107", \
+            "0.05126, 0.06461, 0.1071, 0.2549, 0.6126", \
+            "0.0735, 0.09138, 0.1339, 0.2657, 0.6158" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1388, 0.1574, 0.2044, 0.2997, 0.4982", \
-            "0.1705, 0.1891, 0.2361, 0.3316, 0.531", \
-            "0.2517, 0.2712, 0.3192, 0.4157, 0.6153", \
-            "0.4165, 0.4421, 0.5011, 0.6059, 0.8084", \
-            "0.5349, 0.5664, 0.6378, 0.7533, 0.959" \
+            "0.07763, 0.0893, 0.1243, 0.2124, 0.4093", \
+            "0.1114, 0.123, 0.1581, 0.2465, 0.4432", \
+            "0.1857, 0.1994, 0.2364, 0.3258, 0.5235", \
+            "0.3111, 0.333, 0.38, 0.4711, 0.6691", \
+            "0.3905, 0.4196, 0.481, 0.5806, 0.7799" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03569, 0.04878, 0.09122, 0.2033, 0.4658", \
-            "0.03576, 0.04887, 0.09159, 0.2035, 0.4658", \
-            "0.03975, 0.05262, 0.09368, 0.2043, 0.4661", \
-            "0.06208, 0.07609, 0.1157, 0.2188, 0.4727", \
-            "0.08585, 0.1018, 0.1425, 0.2378, 0.4809" \
+            "0.01592, 0.02704, 0.06995, 0.188, 0.4552", \
+            "0.01605, 0.02723, 0.07001, 0.1883, 0.4553", \
+            "0.02303, 0.03296, 0.07329, 0.1894, 0.4553", \
+            "0.04661, 0.05719, 0.0894, 0.1955, 0.4592", \
+            "0.06809, 0.08207, 0.1148, 0.2093, 0.464" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08705, 0.1041, 0.152, 0.2639, 0.5111", \
-            "0.1169, 0.1336, 0.1812, 0.2936, 0.5415", \
-            "0.1851, 0.2038, 0.2536, 0.3671, 0.6158", \
-            "0.3096, 0.3364, 0.3977, 0.514, 0.7629", \
-            "0.3991, 0.4322, 0.5075, 0.6329, 0.8818" \
+            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281", \
+            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679", \
+            "0.2175, 0.2303, 0.273, 0.3846, 0.6356", \
+            "0.3394, 0.3522, 0.395, 0.5063, 0.7561", \
+            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02812, 0.04358, 0.1002, 0.2572, 0.6162", \
-            "0.02789, 0.04352, 0.1004, 0.2574, 0.6164", \
-            "0.03682, 0.05122, 0.1051, 0.2588, 0.6164", \
-            "0.06406, 0.08002, 0.1267, 0.2677, 0.6213", \
-            "0.08956, 0.108, 0.1566, 0.2841, 0.6262" \
+            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105", \
+            "0.01757, 0.03231, 0.0912, 0.251, 0.6105", \
+            "0.01759, 0.03228, 0.0912, 0.2508, 0.6107", \
+            "0.01813, 0.03261, 0.09128, 0.2509, 0.6104", \
+            "0.01894, 0.03307, 0.09137, 0.2511, 0.6106" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.113, 0.1316, 0.1784, 0.2736, 0.4715", \
-            "0.1388, 0.1569, 0.2034, 0.2988, 0.4979", \
-            "0.2092, 0.2289, 0.2781, 0.3753, 0.5749", \
-            "0.338, 0.3645, 0.4245, 0.5285, 0.7311", \
-            "0.4331, 0.4648, 0.5374, 0.6526, 0.8572" \
+            "0.1224, 0.134, 0.1691, 0.2571, 0.4543", \
+            "0.1558, 0.1675, 0.2027, 0.292, 0.4905", \
+            "0.2241, 0.2358, 0.271, 0.3603, 0.559", \
+            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754", \
+            "0.422, 0.4339, 0.4693, 0.5582, 0.756" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03309, 0.0466, 0.09015, 0.203, 0.4658", \
-            "0.03247, 0.04629, 0.09011, 0.2033, 0.4658", \
-            "0.0405, 0.05367, 0.09579, 0.2052, 0.466", \
-            "0.06752, 0.08204, 0.1206, 0.2215, 0.4767", \
-            "0.09265, 0.1091, 0.1506, 0.2432, 0.4845" \
+            "0.01597, 0.02712, 0.06996, 0.188, 0.4551", \
+            "0.01598, 0.02715, 0.07003, 0.1881, 0.4555", \
+            "0.01605, 0.0272, 0.07009, 0.1884, 0.4554", \
+            "0.01652, 0.02755, 0.07024, 0.1882, 0.4555", \
+            "0.01723, 0.02811, 0.07041, 0.1884, 0.4554" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1394, 0.1568, 0.2045, 0.3168, 0.5641", \
-            "0.1721, 0.1893, 0.2372, 0.3496, 0.5981", \
-            "0.2551, 0.2722, 0.32, 0.433, 0.682", \
-            "0.4026, 0.421, 0.4698, 0.5824, 0.8301", \
-            "0.5036, 0.5237, 0.5742, 0.6881, 0.9367" \
+            "0.09146, 0.1042, 0.1469, 0.2571, 0.5043", \
+            "0.1236, 0.1364, 0.1791, 0.2902, 0.5388", \
+            "0.1853, 0.1983, 0.2411, 0.3523, 0.6017", \
+            "0.2948, 0.3093, 0.3526, 0.4636, 0.712", \
+            "0.3713, 0.3879, 0.4322, 0.5432, 0.7914" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03146, 0.04619, 0.1014, 0.2575, 0.6161", \
-            "0.03154, 0.04627, 0.1016, 0.2577, 0.6164", \
-            "0.03156, 0.04605, 0.1016, 0.2578, 0.6164", \
-            "0.03635, 0.05005, 0.1034, 0.2572, 0.6142", \
-            "0.04254, 0.05558, 0.1068, 0.2596, 0.6159" \
+            "0.01745, 0.03219, 0.09112, 0.2508, 0.6104", \
+            "0.01748, 0.03223, 0.09122, 0.2511, 0.6107", \
+            "0.01887, 0.03308, 0.0914, 0.2511, 0.6105", \
+            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104", \
+            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1452, 0.1638, 0.2106, 0.3061, 0.5042", \
-            "0.1784, 0.1969, 0.2438, 0.339, 0.5385", \
-            "0.2605, 0.2785, 0.3251, 0.4211, 0.6209", \
-            "0.4165, 0.4354, 0.4826, 0.5784, 0.7765", \
-            "0.5301, 0.5502, 0.5991, 0.6964, 0.8963" \
+            "0.08433, 0.09601, 0.131, 0.2189, 0.4158", \
+            "0.1168, 0.1285, 0.1636, 0.2525, 0.4505", \
+            "0.1769, 0.1887, 0.2241, 0.313, 0.5111", \
+            "0.2892, 0.3026, 0.3394, 0.4285, 0.6262", \
+            "0.3703, 0.3854, 0.4238, 0.5135, 0.7111" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03569, 0.04889, 0.09142, 0.2033, 0.4657", \
-            "0.03572, 0.04892, 0.09165, 0.2038, 0.4659", \
-            "0.03461, 0.04782, 0.09093, 0.2032, 0.4659", \
-            "0.03786, 0.05067, 0.09229, 0.2028, 0.4619", \
-            "0.04295, 0.05534, 0.096, 0.2057, 0.4655" \
+            "0.01585, 0.02701, 0.06995, 0.188, 0.4551", \
+            "0.01591, 0.02712, 0.07005, 0.1882, 0.4553", \
+            "0.01698, 0.02793, 0.0703, 0.1881, 0.4553", \
+            "0.02183, 0.032, 0.0727, 0.1888, 0.4554", \
+            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1394, 0.1568, 0.2045, 0.3168, 0.5641", \
-            "0.1721, 0.1893, 0.2372, 0.3496, 0.5981", \
-            "0.2551, 0.2722, 0.32, 0.433, 0.682", \
-            "0.4026, 0.421, 0.4698, 0.5824, 0.8301", \
-            "0.5036, 0.5237, 0.5742, 0.6881, 0.9367" \
+            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281", \
+            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679", \
+            "0.2175, 0.2303, 0.273, 0.3846, 0.6356", \
+            "0.3394, 0.3522, 0.395, 0.5063, 0.7561", \
+            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03146, 0.04619, 0.1014, 0.2575, 0.6162", \
-            "0.03154, 0.04627, 0.1016, 0.2577, 0.6164", \
-            "0.03682, 0.05122, 0.1051, 0.2588, 0.6164", \
-            "0.06406, 0.08002, 0.1267, 0.2677, 0.6213", \
-            "0.08956, 0.108, 0.1566, 0.2841, 0.6262" \
+            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105", \
+            "0.01757, 0.03231, 0.09122, 0.2511, 0.6107", \
+            "0.01887, 0.03308, 0.0914, 0.2511, 0.6107", \
+            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104", \
+            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1452, 0.1638, 0.2106, 0.3061, 0.5042", \
-            "0.1784, 0.1969, 0.2438, 0.339, 0.5385", \
-            "0.2605, 0.2785, 0.3251, 0.4211, 0.6209", \
-            "0.4165, 0.4354, 0.4826, 0.5784, 0.7765", \
-            "0.5301, 0.5502, 0.5991, 0.6964, 0.8963" \
+            "0.1224, 0.134, 0.1691, 0.2571, 0.4543", \
+            "0.1558, 0.1675, 0.2027, 0.292, 0.4905", \
+            "0.2241, 0.2358, 0.271, 0.3603, 0.559", \
+            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754", \
+            "0.422, 0.4339, 0.4693, 0.5582, 0.756" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03569, 0.04889, 0.09142, 0.2033, 0.4658", \
-            "0.03572, 0.04892, 0.09165, 0.2038, 0.4659", \
-            "0.0405, 0.05367, 0.09579, 0.2052, 0.466", \
-            "0.06752, 0.08204, 0.1206, 0.2215, 0.4767", \
-            "0.09265, 0.1091, 0.1506, 0.2432, 0.4845" \
+            "0.01597, 0.02712, 0.06996, 0.188, 0.4551", \
+            "0.01598, 0.02715, 0.07005, 0.1882, 0.4555", \
+            "0.01698, 0.02793, 0.0703, 0.1884, 0.4554", \
+            "0.02183, 0.032, 0.0727, 0.1888, 0.4555", \
+            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01018, 0.01039, 0.01077, 0.01104, 0.01111", \
-            "0.009939, 0.01009, 0.01042, 0.01069, 0.01064", \
-            "0.01002, 0.01009, 0.0103, 0.01061, 0.01087", \
-            "0.01238, 0.01227, 0.01224, 0.01239, 0.0126", \
-            "0.01648, 0.01618, 0.01594, 0.01592, 0.01605" \
+            "-0.00004695, 0.0001452, 0.0003818, 0.0005383, 0.0006169", \
+            "-0.0002492, -0.00007274, 0.0001921, 0.0001571, 0.0004237", \
+            "0.000376, 0.0004501, 0.0006331, 0.0008558, 0.001134", \
+            "0.004382, 0.004297, 0.004315, 0.004444, 0.004603", \
+            "0.01012, 0.009866, 0.009713, 0.009746, 0.009857" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01717, 0.01767, 0.01807, 0.01831, 0.01843", \
-            "0.01723, 0.01737, 0.01775, 0.01799, 0.01818", \
-            "0.01741, 0.01745, 0.01769, 0.01805, 0.01821", \
-            "0.01994, 0.01976, 0.01972, 0.0199, 0.02013", \
-            "0.02413, 0.02374, 0.02345, 0.02346, 0.02363" \
+            "0.01478, 0.01504, 0.01528, 0.01533, 0.01428", \
+            "0.01465, 0.01486, 0.01503, 0.01497, 0.01472", \
+            "0.01519, 0.0153, 0.01554, 0.01574, 0.01597", \
+            "0.01902, 0.01897, 0.01903, 0.01922, 0.01936", \
+            "0.02474, 0.02449, 0.02437, 0.02447, 0.02462" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006674, 0.006886, 0.007264, 0.007534, 0.007631", \
-            "0.006394, 0.006562, 0.00687, 0.00716, 0.007152", \
-            "0.006447, 0.006516, 0.006735, 0.007034, 0.007303", \
-            "0.008793, 0.008679, 0.008652, 0.008801, 0.009016", \
-            "0.01288, 0.01259, 0.01235, 0.01233, 0.01247" \
+            "0.00241, 0.002622, 0.002881, 0.003025, 0.00325", \
+            "0.002295, 0.00246, 0.002747, 0.002675, 0.002905", \
+            "0.002948, 0.003025, 0.00321, 0.003426, 0.003712", \
+            "0.006972, 0.006888, 0.006906, 0.007037, 0.007192", \
+            "0.01272, 0.01246, 0.01231, 0.01234, 0.01245" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02057, 0.02126, 0.02165, 0.0219, 0.02182", \
-            "0.02078, 0.02094, 0.02131, 0.02152, 0.02155", \
-            "0.02095, 0.02098, 0.02123, 0.02158, 0.02173", \
-            "0.02345, 0.02328, 0.02324, 0.02343, 0.02366", \
-            "0.02766, 0.02727, 0.02698, 0.02699, 0.02716" \
+            "0.01216, 0.01217, 0.0126, 0.01268, 0.01286", \
+            "0.01199, 0.01219, 0.01243, 0.01235, 0.01215", \
+            "0.01255, 0.01266, 0.0129, 0.01309, 0.01334", \
+            "0.01641, 0.01634, 0.01642, 0.0166, 0.01674", \
+            "0.02213, 0.02188, 0.02176, 0.02186, 0.02201" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005511, 0.00582, 0.00627, 0.006521, 0.006352", \
-            "0.004364, 0.004576, 0.00491, 0.005189, 0.005205", \
-            "0.004501, 0.004591, 0.004849, 0.005179, 0.005394", \
-            "0.009222, 0.009106, 0.00913, 0.009322, 0.009532", \
-            "0.0171, 0.01676, 0.01658, 0.01664, 0.01681" \
+            "0.0024, 0.002615, 0.002844, 0.002975, 0.002856", \
+            "0.002088, 0.002291, 0.002575, 0.002971, 0.002777", \
+            "0.002305, 0.0025, 0.002757, 0.002786, 0.003325", \
+            "0.004734, 0.004907, 0.005158, 0.005256, 0.004795", \
+            "0.008682, 0.00884, 0.009094, 0.009303, 0.009463" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02437, 0.02481, 0.02531, 0.0255, 0.02471", \
-            "0.02351, 0.02374, 0.02411, 0.02421, 0.02421", \
-            "0.02389, 0.02397, 0.02426, 0.02459, 0.02484", \
-            "0.02882, 0.02863, 0.02865, 0.02888, 0.02911", \
-            "0.03674, 0.03632, 0.03607, 0.03618, 0.03638" \
+            "0.02258, 0.02276, 0.02301, 0.02303, 0.02238", \
+            "0.02228, 0.02252, 0.02255, 0.02288, 0.02238", \
+            "0.02259, 0.02279, 0.02305, 0.02313, 0.0237", \
+            "0.02503, 0.02527, 0.02553, 0.02562, 0.02586", \
+            "0.02901, 0.02919, 0.02947, 0.02951, 0.02947" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02668, 0.02722, 0.0275, 0.02768, 0.02716", \
-            "0.027, 0.02709, 0.02733, 0.02745, 0.02696", \
-            "0.02788, 0.02797, 0.02823, 0.0285, 0.02873", \
-            "0.03212, 0.03217, 0.0324, 0.03265, 0.03287", \
-            "0.03852, 0.03853, 0.03867, 0.03893, 0.03916" \
+            "0.01146, 0.01161, 0.01195, 0.01195, 0.01095", \
+            "0.01098, 0.01118, 0.01198, 0.01123, 0.01488", \
+            "0.01123, 0.01139, 0.01164, 0.01173, 0.01193", \
+            "0.01407, 0.01415, 0.01439, 0.01454, 0.01476", \
+            "0.01855, 0.01862, 0.0188, 0.01897, 0.01908" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01339, 0.0142, 0.01449, 0.01485, 0.01493", \
-            "0.01382, 0.01397, 0.01428, 0.01448, 0.01456", \
-            "0.01448, 0.01461, 0.01492, 0.01521, 0.0154", \
-            "0.01873, 0.01881, 0.01907, 0.01936, 0.01955", \
-            "0.02522, 0.02524, 0.02541, 0.02568, 0.02592" \
+            "0.01048, 0.01075, 0.01094, 0.01102, 0.011", \
+            "0.009963, 0.01019, 0.01038, 0.01027, 0.01041", \
+            "0.01016, 0.01036, 0.01063, 0.01074, 0.01077", \
+            "0.01294, 0.01308, 0.01334, 0.01356, 0.01375", \
+            "0.01741, 0.01749, 0.01773, 0.01793, 0.01799" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01609, 0.01652, 0.01689, 0.0171, 0.01676", \
-            "0.01568, 0.01584, 0.01612, 0.01632, 0.01608", \
-            "0.01619, 0.01628, 0.01654, 0.01684, 0.01706", \
-            "0.02067, 0.02064, 0.02077, 0.02099, 0.0212", \
-            "0.02781, 0.02765, 0.02762, 0.02779, 0.02798" \
+            "0.006931, 0.007112, 0.007398, 0.007462, 0.006905", \
+            "0.006534, 0.006733, 0.007276, 0.007102, 0.008829", \
+            "0.006766, 0.006944, 0.007199, 0.00726, 0.007627", \
+            "0.009399, 0.009527, 0.009773, 0.009896, 0.009779", \
+            "0.01362, 0.01373, 0.01395, 0.01414, 0.01427" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01888, 0.01951, 0.0199, 0.02018, 0.01982", \
-            "0.01866, 0.01885, 0.01919, 0.01934, 0.01939", \
-            "0.01918, 0.01929, 0.01959, 0.0199, 0.02012", \
-            "0.02377, 0.02372, 0.02386, 0.02412, 0.02433", \
-            "0.03098, 0.03078, 0.03074, 0.03093, 0.03115" \
+            "0.01653, 0.01676, 0.01698, 0.01703, 0.01669", \
+            "0.01612, 0.01635, 0.01646, 0.01657, 0.0164", \
+            "0.01637, 0.01658, 0.01684, 0.01693, 0.01723", \
+            "0.01898, 0.01917, 0.01944, 0.01959, 0.01981", \
+            "0.02321, 0.02334, 0.0236, 0.02372, 0.02373" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005229;
-      rise_capacitance : 0.005229;
-      rise_capacitance_range (0.005229, 0.005229);
-      fall_capacitance : 0.005229;
-      fall_capacitance_range (0.005229, 0.00523);
+      capacitance : 0.006104;
+      rise_capacitance : 0.006105;
+      rise_capacitance_range (0.002228, 0.009981);
+      fall_capacitance : 0.006104;
+      fall_capacitance_range (0.002228, 0.00998);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.0006648");
         }
         fall_power (scalar) {
-          values ("0.007704");
+          values ("0.0006646");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005307;
-      rise_capacitance : 0.005307;
-      rise_capacitance_range (0.005244, 0.00537);
-      fall_capacitance : 0.005307;
-      fall_capacitance_range (0.005245, 0.00537);
+      capacitance : 0.006352;
+      rise_capacitance : 0.006352;
+      rise_capacitance_range (0.002338, 0.01037);
+      fall_capacitance : 0.006352;
+      fall_capacitance_range (0.002338, 0.01036);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006672");
+          values ("-0.001779");
         }
         fall_power (scalar) {
-          values ("0.006834");
+          values ("0.001779");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01146;
-      rise_capacitance : 0.01146;
-      rise_capacitance_range (0.009686, 0.01323);
-      fall_capacitance : 0.01146;
-      fall_capacitance_range (0.009686, 0.01323);
+      capacitance : 0.006597;
+      rise_capacitance : 0.006597;
+      rise_capacitance_range (0.005464, 0.007725);
+      fall_capacitance : 0.006597;
+      fall_capacitance_range (0.005465, 0.007726);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002246");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.0142");
+          values ("0.009323");
         }
       }
     }

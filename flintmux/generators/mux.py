@@ -4,7 +4,8 @@ mux2ti   tri-state-inverter style: S -> SB; clocked inverters on A0 (on while
          S=0) and A1 (on while S=1) share their output n; n -> X by an output
          inverter with ``nf`` fingers (the drive). Ten sites at x1.
 mux2tg   transmission-gate style: input inverters, a TG pair onto n, the
-         output inverter; S -> SB by its own inverter.
+         output inverter; S -> SB by its own inverter. (x2, x4; the x1 cell has
+         its own compact generator, generators/mux2tg.py.)
 sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a latch on
          D0 transparent while CK=0, a latch on D1 transparent while CK=1 (each a
          clocked inverter, an inverter and a clocked keeper), and a

@@ -1,6 +1,6 @@
 # flintmux_mux2tg_1
 
-X = S ? A1 : A0, transmission-gate style; nf output fingers.
+X = S ? A1 : A0, compact transmission-gate mux, drive 1.
 
 ## Function
 
@@ -19,29 +19,29 @@ X = S ? A1 : A0, transmission-gate style; nf output fingers.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 5.23 / 5.07 |
-| A1 | input | 5.31 / 5.15 |
-| S | input | 11.46 / 11.21 |
+| A0 | input | 6.10 / 6.06 |
+| A1 | input | 6.35 / 6.31 |
+| S | input | 6.60 / 6.35 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 5.76 x 3.78 um = 21.77 um2 (12 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.mux.mux2tg`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 4.80 x 3.78 um = 18.14 um2 (10 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.mux2tg.mux2tg1`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 160.7 / 181.8 | 64.2 / 63.0 | 251.3 / 282.0 |
-| A1 -> X | combinational | 156.4 / 185.8 | 63.6 / 63.0 | 244.4 / 288.5 |
-| S -> X | combinational | 185.8 / 192.7 | 64.6 / 63.1 | 288.5 / 301.2 |
+| A0 -> X | combinational | 120.2 / 118.6 | 51.9 / 41.4 | 180.5 / 180.7 |
+| A1 -> X | combinational | 124.1 / 114.5 | 51.9 / 41.4 | 187.3 / 173.1 |
+| S -> X | combinational | 156.1 / 159.2 | 51.9 / 41.4 | 238.2 / 243.6 |
 
 ## Power
 
-- Leakage (mean over input states): 223.3 pW typ, 1428.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 152.4 pW typ, 1037.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,5 +49,5 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_1 | 21.77 | A0 -> X | 160.7 / 181.8 | 5.23 |
+| flintmux_mux2tg_1 | 18.14 | A0 -> X | 120.2 / 118.6 | 6.10 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
