@@ -5,6 +5,7 @@ from __future__ import annotations
 import dataclasses
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -55,14 +56,33 @@ def test_lef_header_and_pins(name):
         assert f"SITE {style['site']} ;" in body
     pins = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.S | re.M))
     assert set(pins) == set(spec.inputs) | set(spec.outputs) | {"VDD", "VSS"}
+    gates, diffs = cdl_terminals(spec.cdl)
     for p in spec.inputs:
         assert "DIRECTION INPUT ;" in pins[p] and "USE SIGNAL ;" in pins[p]
-        assert "ANTENNAGATEAREA" in pins[p], f"input {p} reaches no gate"
+        # what the pin touches, as the hand-written CDL says: a gate (inverter input)
+        # and/or a diffusion (transmission-gate input); each needs its antenna figure
+        assert p in gates or p in diffs, f"input {p} reaches no transistor in {spec.cdl.name}"
+        assert ("ANTENNAGATEAREA" in pins[p]) == (p in gates), \
+            f"input {p}: ANTENNAGATEAREA {'missing' if p in gates else 'on a pin that reaches no gate'}"
+        assert ("ANTENNADIFFAREA" in pins[p]) == (p in diffs), \
+            f"input {p}: ANTENNADIFFAREA {'missing' if p in diffs else 'on a pin that reaches no diffusion'}"
     for p in spec.outputs:
         assert "DIRECTION OUTPUT ;" in pins[p] and "ANTENNADIFFAREA" in pins[p]
     for p, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         assert "DIRECTION INOUT ;" in pins[p] and f"USE {use} ;" in pins[p]
         assert "SHAPE ABUTMENT ;" in pins[p]
+
+
+def cdl_terminals(cdl: Path) -> tuple[set[str], set[str]]:
+    """(nets on a MOSFET gate, nets on a MOSFET drain or source) in a CDL file."""
+    gates, diffs = set(), set()
+    for line in cdl.read_text().splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][:1].upper() == "M":
+            d, g, s_ = f[1:4]
+            gates.add(g)
+            diffs.update((d, s_))
+    return gates, diffs
 
 
 def _openroad(lefs: list, tag: str) -> str:
