@@ -41,6 +41,12 @@ def start_characterization() -> subprocess.Popen:
     return _CHAR["proc"]
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """The Liberty tests run last: they wait for the background characterization, and
+    every other check runs beside it meanwhile."""
+    items.sort(key=lambda item: item.nodeid.startswith("tests/test_liberty.py"))
+
+
 def pytest_collection_finish(session):
     if any(item.nodeid.startswith("tests/test_liberty.py") for item in session.items):
         start_characterization()

@@ -118,8 +118,7 @@ NMOS strip). Pins stay Metal1 bars of 0.26 um so the router can drop a Via1.
 
 ## Liberty (our own characterization)
 
-`python -m flintmux.char` (or `make char`, about 5 minutes on 2 free cores)
-characterizes every cell from its **Magic-extracted layout netlist** with
+`python -m flintmux.char` (or `make char`) characterizes every cell from its **Magic-extracted layout netlist** with
 ngspice and the kit models, one ngspice process per cell and corner, cells in
 parallel. The kit's own tables come from its pre-layout schematics, so our
 post-layout figures are the more honest ones and read 10-15 % slower for the
@@ -128,7 +127,13 @@ slow_1p08V_125C (mos_ss), fast_1p32V_m40C (mos_ff); kit units and thresholds
 (delay 50 %, slew 20-80 %). Output is byte-identical for the same source: after
 a generator change, rerun `make char` and commit the `.lib` files with it
 (`make check` compares them byte for byte, re-simulates one arc per cell within
-10 %, and has OpenSTA read every file). Datasheets are generated from the
+10 %, and has OpenSTA read every file). `make check` starts that
+characterization in the background at the beginning of the run (log
+`build/char/regen.log`), so its ngspice processes fill the cores the other,
+mostly single-process checks leave idle; the Liberty tests wait for it.
+Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
+trial one transient with a window sized for its offset and a 20 ps step limit
+(within 7.3 ps of a 5 ps-step run). Datasheets are generated from the
 Liberty and LEF: `python -m flintmux.datasheet`.
 
 ## Reports
