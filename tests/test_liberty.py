@@ -18,7 +18,6 @@ import pytest
 
 from conftest import REGEN, REGEN_LOG, record, start_characterization
 from flintmux import char, liberty
-from flintmux.char import char_root
 from flintmux.build import BUILD, build_cell
 from flintmux.library import CELLS
 from flintmux.template import ROOT
@@ -148,7 +147,7 @@ def regen():
     assert rc == 0, f"characterization failed (exit {rc}): {' | '.join(tail)} (log {REGEN_LOG})"
     print(f"\n[check] characterization: waited {time.monotonic() - t:.0f}s; {tail[-1] if tail else ''}")
     for n in NAMES + SEQ:
-        r = char_root() / n / f"{TYP}.json"
+        r = char.char_root() / n / f"{TYP}.json"
         if r.is_file():
             record(n, "char-typ", f"{json.loads(r.read_text())['seconds']:.0f}s")
     return REGEN
