@@ -13,7 +13,7 @@ from typing import Callable
 from .errors import FlowError
 from .generators.tinv import tinv
 from .generators.tristate import tristate
-from .generators.mux import mux2tg, mux2ti, sermux
+from .generators.mux import mux2ti, sermux
 from .generators.mux2tg import mux2tg1
 from .template import ROOT
 
@@ -91,11 +91,10 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     *[CellSpec(f"flintmux_mux2ti_{d}", mux2ti, dict(nf=d), ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (1, 2, 4)],
-    CellSpec("flintmux_mux2tg_1", mux2tg1, {}, ("A0", "A1", "S"), ("X",),
-             function={"X": "(!S&A0) | (S&A1)"}, kit_peer=("sg13g2_mux2_1",)),
-    *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg, dict(nf=d), ("A0", "A1", "S"), ("X",),
+    # compact TG muxes (generators/mux2tg.py); x2/x4 add output fingers (issue 13)
+    *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg1, dict(nf=d) if d > 1 else {}, ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
-      for d in (2, 4)],
+      for d in (1, 2, 4)],
     *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))

@@ -3,9 +3,8 @@
 mux2ti   tri-state-inverter style: S -> SB; clocked inverters on A0 (on while
          S=0) and A1 (on while S=1) share their output n; n -> X by an output
          inverter with ``nf`` fingers (the drive). Ten sites at x1.
-mux2tg   transmission-gate style: input inverters, a TG pair onto n, the
-         output inverter; S -> SB by its own inverter. (x2, x4; the x1 cell has
-         its own compact generator, generators/mux2tg.py.)
+(The transmission-gate muxes, every drive, have their own compact generator,
+generators/mux2tg.py.)
 sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a latch on
          D0 transparent while CK=0, a latch on D1 transparent while CK=1 (each a
          clocked inverter, an inverter and a clocked keeper), and a
@@ -44,18 +43,6 @@ def mux2ti(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
         ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
     ]
     pins = {"S": ("0", "A"), "A0": ("1", "A"), "A1": ("2", "A"), "X": ("3", "Y")}
-    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
-
-
-def mux2tg(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
-    """X = S ? A1 : A0, transmission-gate style; nf output fingers."""
-    stages = [
-        ("inv", F, {"A": "S", "Y": "SB"}),
-        ("tgmux", {}, {"A0": "A0", "A1": "A1", "S1": "S", "S2": "S", "SB1": "SB", "SB2": "SB",
-                       "Y": "n"}),
-        ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
-    ]
-    pins = {"S": ("0", "A"), "A0": ("1", "A0"), "A1": ("1", "A1"), "X": ("2", "Y")}
     return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
 
 

@@ -53,7 +53,7 @@ def _clear(dx: float) -> float:
 class _Geo:
     """Column x and level y of every feature (place step), all derived from the rules."""
 
-    def __init__(self, tg: dict, out: dict):
+    def __init__(self, tg: dict, out: dict, nf: int = 1):
         r = _row()
         self.r = r
         m1w, m1s, pin = R["M1.a"], R["M1.b"], r.pin_width
@@ -73,22 +73,41 @@ class _Geo:
         put("gS", cg)
         put("SB", cgp)
         put("A0", gap)
-        put("g1", cgpin)
+        # nf >= 2: the A0/A1 pin bars are widened away from the TG (the x1 keeps them centred)
+        cga = cgp if nf >= 2 else cgpin
+        put("g1", cga)
         put("n", cg)
         put("g2", cg)
-        put("A1", cgpin)
+        put("A1", cga)
         put("nb", gap)
         put("gn", cgp)
         put("R1", cg)
         put("gnb", cg)
         put("X", cgp)
-        self.span = snap(cols["X"] + 2 * END_EXT)
+        # more output fingers: X | g | rail | g | X ..., every gate joined by a poly strap
+        # above the PMOS strip (the nb pad is on the first one only)
+        for f in range(2, nf + 1):
+            put(f"gX{f}", cg)
+            put(f"R{f}" if f % 2 == 0 else f"X{f}", cg)
+        self.nf = nf
+        self.last = list(cols)[-1]
+        self.fingers = ["gnb"] + [f"gX{f}" for f in range(2, nf + 1)]
+        self.xcols = ["X"] + [f"X{f}" for f in range(3, nf + 1, 2)]
+        self.rails = ["R0", "R1"] + [f"R{f}" for f in range(2, nf + 1, 2)]
+        self.span = snap(x + 2 * END_EXT)
         self.sites = math.ceil((self.span + 2 * R["pSD.c"]) / r.site_width - 1e-9)
         self.cols0 = cols
         self.tg, self.out = tg, out
 
     def at(self, x0: float) -> None:
         self.x = {k: snap(v + x0) for k, v in self.cols0.items()}
+
+
+def sites(*, nf: int = 1, k1: int = 1) -> int:
+    """CoreSite count of the cell with nf output fingers (the sizing bench reads it)."""
+    if nf < 1 or k1 != 1:
+        raise ValueError(f"nf={nf} must be >= 1 and k1={k1} must be 1 (one first-inverter finger)")
+    return _Geo(TG, OUT, nf).sites
 
 
 # smallest contact-to-gate centre distance (Cnt.f); draw.CONT_TO_GATE also leaves
@@ -164,8 +183,8 @@ def _ext_min(a: dict, b: dict) -> dict:
 
 
 # --------------------------------------------------------------------- place ----
-def place(name: str, tg: dict = TG, out: dict = OUT) -> tuple[RowCell, _Geo, dict]:
-    g = _Geo(tg, out)
+def place(name: str, tg: dict = TG, out: dict = OUT, nf: int = 1) -> tuple[RowCell, _Geo, dict]:
+    g = _Geo(tg, out, nf)
     c = RowCell(name, g.sites)
     c.frame()
     g.at(snap((c.width - g.span) / 2 + END_EXT))
@@ -185,7 +204,7 @@ def place(name: str, tg: dict = TG, out: dict = OUT) -> tuple[RowCell, _Geo, dic
     step = snap(x["gn"] + ga / 2 + R["Gat.d"])
     if step > x["R1"] - R["Cnt.a"] / 2 + 1e-9:
         raise ValueError("no room for the Activ step between the first inverter's gate and the rail")
-    for s0, x0, x1 in ((e1, x["nb"] - END_EXT, x["R1"] + END_EXT), (eo, step, x["X"] + END_EXT)):
+    for s0, x0, x1 in ((e1, x["nb"] - END_EXT, x["R1"] + END_EXT), (eo, step, x[g.last] + END_EXT)):
         c.rect("Activ", x0, s0["n0"], x1, s0["n1"])
         c.rect("Activ", x0, s0["p0"], x1, s0["p1"])
     p1 = {"e1": e1}
@@ -198,8 +217,16 @@ def place(name: str, tg: dict = TG, out: dict = OUT) -> tuple[RowCell, _Geo, dic
         poly(xg - ga / 2, y0, xg + ga / 2, y1)
 
     # full gates: select inverter, both output-strip inverters
-    for k, s in (("gS", et), ("gn", eo), ("gnb", eo)):
+    for k, s in (("gS", et), ("gn", eo), *((f, eo) for f in g.fingers)):
         gate(x[k], s["n0"] - gc, s["p1"] + gc)
+    if g.nf >= 2:
+        # output fingers joined by a poly strap above the PMOS strip (Gat.d from its Activ);
+        # the gates' end extension (Gat.c) runs into it
+        s0 = snap(eo["p1"] + R["Gat.d"])
+        s1 = snap(max(s0 + ga, eo["p1"] + gc))
+        if s1 > c.height - c.rowt.tap_active_half - R["Gat.d"] + 1e-9:
+            raise ValueError("no room for the output poly strap below the NWell tie")
+        poly(x["gnb"] - ga / 2, s0, x[g.fingers[-1]] + ga / 2, s1)
     # split TG gates: g1 = SB (NMOS) / S (PMOS), g2 = S (NMOS) / SB (PMOS)
     gate(x["g1"], et["n0"] - gc, y["l"])
     gate(x["g1"], y["S"], et["p1"] + gc)
@@ -209,7 +236,8 @@ def place(name: str, tg: dict = TG, out: dict = OUT) -> tuple[RowCell, _Geo, dic
     poly(x["gS"] - ga / 2, y["S"] - ga / 2, x["g2"] + ga / 2, y["S"] + ga / 2)
     # SB poly: a contact beside the select inverter's drain, under A0, to g1's lower half
     xp_lo = x["gS"] + ga / 2 + R["Gat.b"] + POLY_PAD / 2
-    xp_hi = x["A0"] - c.rowt.pin_width / 2 - R["M1.b"] - R["Cnt.a"] / 2
+    left = x["A0"] + R["M1.a"] / 2 - c.rowt.pin_width if g.nf >= 2 else x["A0"] - c.rowt.pin_width / 2
+    xp_hi = left - R["M1.b"] - R["Cnt.a"] / 2
     if xp_lo > xp_hi + 1e-9:
         raise ValueError("no room for the SB poly contact between the select inverter and A0")
     xp = snap((xp_lo + xp_hi) / 2)
@@ -245,13 +273,14 @@ def route(c: RowCell, g: _Geo, p: dict) -> None:
     c.vias = {}
     cols = {k: et for k in ("R0", "SB", "A0", "n", "A1")}
     cols.update({"nb": p["e1"], "R1": _ext_min(p["e1"], eo), "X": eo})
+    cols.update({k: eo for k in g.rails[2:] + g.xcols[1:]})
     conts = {k: _contacts(c, x[k], s) for k, s in cols.items()}
 
     def column(k, y0, y1):
         c.rect("Metal1", x[k] - m, y0, x[k] + m, y1)
 
     # rails
-    for k in ("R0", "R1"):
+    for k in g.rails:
         nc, pc = conts[k]
         column(k, 0, nc[1] + ec)
         column(k, pc[0] - ec, c.height)
@@ -259,9 +288,16 @@ def route(c: RowCell, g: _Geo, p: dict) -> None:
     for k in ("SB", "nb"):
         nc, pc = conts[k]
         column(k, nc[0] - ec, pc[1] + ec)
-    for k in ("A0", "A1", "X"):
+    for k in ("A0", "A1", *g.xcols):
         nc, pc = conts[k]
         column(k, nc[0] - ec, pc[1] + ec)
+    if len(g.xcols) > 1:
+        # X drains joined across the gap between the strips, where the rail columns between
+        # them carry no metal (midway between their NMOS and PMOS contact metal)
+        ym = snap((eo["m1_top_n"] + eo["m1_bot_p"]) / 2)
+        if ym - m < eo["m1_top_n"] + R["M1.b"] - 1e-9:
+            raise ValueError("no room for the X strap between the output strip's contacts")
+        c.rect("Metal1", x["X"] - m, ym - m, x[g.xcols[-1]] + m, ym + m)
     # n: its NMOS and PMOS contacts, each with a Via1, joined on Metal2
     nc, pc = conts["n"]
     column("n", nc[0] - ec, nc[1] + ec)
@@ -298,8 +334,12 @@ def add_pins(c: RowCell, g: _Geo, p: dict) -> None:
     x, y, et = g.x, p["y"], p["et"]
     pin, m, ms = c.rowt.pin_width, R["M1.a"] / 2, R["M1.b"]
     lo, hi = c.m1_span
-    for net in ("A0", "A1"):
-        box = (x[net] - pin / 2, lo, x[net] + pin / 2, hi)
+    for net, side in (("A0", -1), ("A1", 1)):
+        if g.nf >= 2:        # widened away from the TG gate pads (one pad spacing from them)
+            x0 = x[net] - m if side > 0 else x[net] + m - pin
+            box = (x0, lo, x0 + pin, hi)
+        else:
+            box = (x[net] - pin / 2, lo, x[net] + pin / 2, hi)
         c.rect("Metal1", *box)
         c.label(net, "Metal1", box, "INPUT")
     # X: widened away from the nb gate pad (towards the cell edge)
@@ -312,9 +352,16 @@ def add_pins(c: RowCell, g: _Geo, p: dict) -> None:
     c.label("S", "Metal1", box, "INPUT")
 
 
-def mux2tg1(*, name: str, tg: dict | None = None, out: dict | None = None) -> RowCell:
-    """X = S ? A1 : A0, compact transmission-gate mux, drive 1."""
-    c, g, p = place(name, tg or TG, out or OUT)
+def mux2tg1(*, name: str, nf: int = 1, tg: dict | None = None, out: dict | None = None) -> RowCell:
+    """X = S ? A1 : A0, compact transmission-gate mux; nf output fingers (drive 1, 2, 4).
+
+    nf >= 2 adds output fingers (X | gate | rail | gate | X ...) joined by a poly strap;
+    the TG, the select inverter and the first inverter stay as in the x1 (bench/mux_sizing.py:
+    one first-inverter finger is the best area x delay at 11 and 13 sites).
+    """
+    if nf < 1:
+        raise ValueError(f"nf={nf} must be >= 1")
+    c, g, p = place(name, tg or TG, out or OUT, nf)
     route(c, g, p)
     add_pins(c, g, p)
     return c
