@@ -69,6 +69,8 @@ T_STOP = 3.2e-9
 TMAX_S = 5e-12
 LOADS_FF = (3.0, 10.0, 30.0)
 MAIN_LOAD_FF = 10.0
+NAT_LOADS_FF = (10.0, 20.0, 40.0)   # natural loads: 10 fF x drive (issue 13)
+NAT_SLEW_S = 100e-12
 OURS = [f"flintmux_mux2{s}_{d}" for s in ("tg", "ti") for d in (1, 2, 4)]
 KIT_MUXES = ["sg13g2_mux2_1", "sg13g2_mux2_2"]
 # FLOW_NOTES: sg13g2_mux2_1 A0->X, 50 ps / 10 fF, schematic, typ (rise, fall) in ps
@@ -221,13 +223,13 @@ def tag(label: str) -> str:
     return re.sub(r"\W", "_", label.replace(" (ext)", "_ext")).lower()
 
 
-def mux_deck(subjects: list[Subject], corner: str, loads=LOADS_FF) -> tuple[str, list[str]]:
+def mux_deck(subjects: list[Subject], corner: str, loads=LOADS_FF, ramp: float = RAMP_S) -> tuple[str, list[str]]:
     c = CORNERS[corner]
     vdd = float(c["vdd"])
     half, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     cache: dict = {}
     lines = corner_header(corner, [s.spice for s in subjects])
-    lines.append(f"Vr r 0 {ramp_pwl(vdd)}")
+    lines.append(f"Vr r 0 {ramp_pwl(vdd, ramp=ramp)}")
     meas, leak_names = [], []
     for s in subjects:
         t = tag(s.label)
@@ -252,7 +254,7 @@ def mux_deck(subjects: list[Subject], corner: str, loads=LOADS_FF) -> tuple[str,
             n = f"c_{t}_{pin.lower()}"
             nodes = {pin: f"in_{n}", "X": f"o_{n}", "VDD": "vdd", "VSS": "0"}
             nodes.update({p: ("vdd" if v else "0") for p, v in side.items()})
-            lines.append(f"V{n} in_{n} 0 {ramp_pwl(vdd)}")
+            lines.append(f"V{n} in_{n} 0 {ramp_pwl(vdd, ramp=ramp)}")
             lines.append(instance(s, n, nodes, cache))
             lines.append(f"C{n} o_{n} 0 {MAIN_LOAD_FF}f")
             w = 1.2e-9
@@ -273,9 +275,10 @@ def mux_deck(subjects: list[Subject], corner: str, loads=LOADS_FF) -> tuple[str,
     return "\n".join(lines) + "\n", leak_names
 
 
-def run_corner(subjects: list[Subject], corner: str, workdir: Path, loads=LOADS_FF) -> dict:
+def run_corner(subjects: list[Subject], corner: str, workdir: Path, loads=LOADS_FF,
+               ramp: float = RAMP_S) -> dict:
     t0 = time.monotonic()
-    deck, leak_names = mux_deck(subjects, corner, loads)
+    deck, leak_names = mux_deck(subjects, corner, loads, ramp)
     out = run_ngspice(deck, workdir, f"mux_{corner}")
     v = parse_values(out)
     vdd = float(CORNERS[corner]["vdd"])
@@ -431,6 +434,50 @@ def markdown(results: dict, order: list[str], seconds: float) -> str:
     return "\n".join(o) + "\n"
 
 
+def drive(label: str) -> int:
+    m = re.search(r"_(\d+)(?: \(\w+\))?$", label)
+    return int(m.group(1)) if m else 1
+
+
+def natural_markdown(results: dict, order: list[str]) -> str:
+    """Issue 13 table: area x delay at the natural load, extracted vs extracted, with the
+    Liberty figure (bench.peer_table) beside it and the verdict."""
+    try:
+        from bench.peer_table import figures, verdict
+        lib = figures(tuple(c for c in ("typ", "slow") if f"nat_{c}" in results))
+    except FlowError as exc:
+        lib, verdict = [], None
+        print(f"mux_compare: Liberty ratios left out ({exc})", file=sys.stderr)
+    o = ["", "## Area x delay at the natural load (issue 13): extracted vs extracted", "",
+         "A0->X, mean of rise and fall, 100 ps input slew (20-80 %), natural load 10 fF x drive. "
+         "`ext ratio` = our area x delay / the lowest of the kit's extracted mux2_1 / mux2_2 at that load; "
+         "`Liberty ratio` = the same figure from the Liberty (ours post-layout, the kit's own .lib; "
+         "bench.peer_table), the goal (<= 1.00 at typ and slow). `40 fF` = delay at the x4's load "
+         "(the order within a family).", ""]
+    ours_l = [lab for lab in order if lab.startswith("flintmux_") and "(cdl)" not in lab]
+    kits = [lab for lab in order if lab.endswith("(ext)")]
+    for c in ("typ", "slow"):
+        res = results.get(f"nat_{c}")
+        if not res:
+            continue
+        o += [f"### {c}", "", "| cell | area um2 | load fF | delay ps | 40 fF ps | area x delay | best kit ext | "
+              "ext ratio | Liberty ratio | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+        mean = lambda r, L: 0.5 * (r[("A0", L, "dr")] + r[("A0", L, "df")])  # noqa: E731
+        for lab in ours_l + kits:
+            r, L = res[lab], 10.0 * drive(lab)
+            d = mean(r, L)
+            kad = {k: res[k]["area"] * mean(res[k], L) for k in kits}
+            best = min(kad, key=kad.get)
+            lr = [x for x in lib if x.cell == lab and x.corner == c]
+            lv = f"{lr[0].ratio:.2f}" if lr else "-"
+            vd = verdict([x for x in lib if x.cell == lab]) if lr and verdict else "-"
+            o.append(f"| {lab} | {r['area']:.2f} | {L:.0f} | {d:.1f} | {mean(r, 40.0):.1f} | "
+                     f"{r['area'] * d:.0f} | {best} ({kad[best]:.0f}) | {r['area'] * d / kad[best]:.2f} | "
+                     f"{lv} | {vd} |")
+        o.append("")
+    return "\n".join(o)
+
+
 def cdl_subject(name: str, outdir: Path) -> Subject:
     """Our hand-written CDL (no parasitics), subckt renamed <name>_cdl: the topology alone."""
     from flintmux.library import get
@@ -464,6 +511,10 @@ def collect(corners, workdir: Path = BUILD_BENCH / "mux") -> tuple[dict, list[st
     subjects += [kit_extracted(c, workdir) for c in KIT_MUXES]
     subjects += [cdl_subject(c, workdir / "cdl") for c in CDL_ROWS]
     results = {c: run_corner(subjects, c, workdir / c) for c in corners}
+    # issue 13: 100 ps slew at the natural loads (10 fF x drive), every subject at every load
+    for c in corners:
+        results[f"nat_{c}"] = run_corner(subjects, c, workdir / f"{c}_nat", loads=NAT_LOADS_FF,
+                                         ramp=NAT_SLEW_S / 0.6)
     return results, [s.label for s in subjects], time.monotonic() - t0
 
 
@@ -488,7 +539,7 @@ def main(argv=None) -> int:
             return 0
         corners = [c.strip() for c in a.corners.split(",") if c.strip()]
         results, order, secs = collect(corners)
-        md = markdown(results, order, secs)
+        md = markdown(results, order, secs) + natural_markdown(results, order)
         print(md)
         for c in corners:
             print(f"[{c}] ngspice {results[c]['_seconds']:.1f}s")

@@ -71,14 +71,8 @@ class Variant:
 
     def sites(self) -> int:
         if self.style == "tg":
-            import math
-            from flintmux.generators.mux2tg import OUT, TG, _Geo
-            from flintmux.tech import RULES
-            g = _Geo(TG, OUT, self.nf)
-            # a second first-inverter finger: one more gate and one more drain column (estimate:
-            # the generator draws k1 = 1 only)
-            extra = (self.k1 - 1) * (g.cg + g.cgp)
-            return math.ceil((g.span + extra + 2 * RULES["pSD.c"]) / SITE_AREA * 3.78 - 1e-9)
+            from flintmux.generators.mux2tg import sites
+            return sites(nf=self.nf, k1=self.k1)
         return 10 + max(0, self.nf - 1) if self.nf <= 2 else 11 + (self.nf - 2)
 
     @property
@@ -119,6 +113,10 @@ def variants() -> list[Variant]:
                 for tg in ((0.64, 0.88), (0.50, 0.70)):
                     v.append(Variant("tg", nf, w1, k1, tg))
     v.append(Variant("tg", 1, (0.74, 1.12), 1, TG_X1))          # = flintmux_mux2tg_1's CDL
+    # x4 output finger: a lighter nb load against a weaker finger (current within 15 % of 4 x1)
+    for out in ((0.74, 1.00), (0.68, 1.12), (0.66, 1.00)):
+        for w1 in ((0.74, 1.12), (0.64, 1.12)):
+            v.append(Variant("tg", 4, w1, 1, TG_X1, out))
     for nf in (1, 2, 4):
         for st in ((0.64, 0.90), (0.74, 1.00), (0.84, 1.12)):
             v.append(Variant("ti", nf, tg=st))

@@ -92,9 +92,11 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (1, 2, 4)],
     # compact TG muxes (generators/mux2tg.py); x2/x4 add output fingers (issue 13)
-    *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg1, dict(nf=d) if d > 1 else {}, ("A0", "A1", "S"), ("X",),
+    # (sizes: bench/mux_sizing.py; the x4's first inverter has two 0.64 / 0.88 fingers)
+    *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg1, p, ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
-      for d in (1, 2, 4)],
+      for d, p in ((1, {}), (2, dict(nf=2)),
+                   (4, dict(nf=4, k1=2, out=dict(wn=0.74, wp=1.12, wn1=0.64, wp1=0.88))))],
     *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))

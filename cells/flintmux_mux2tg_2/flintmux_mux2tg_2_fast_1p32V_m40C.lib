@@ -50,38 +50,38 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_2) {
-    area : 23.5872;
-    cell_leakage_power : 429.7;
+    area : 19.9584;
+    cell_leakage_power : 351.7;
     leakage_power () {
-      value : 546.4;
+      value : 548.7;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 512.4;
+      value : 410.3;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 542.1;
+      value : 545.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 296.6;
+      value : 207.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 433.5;
+      value : 243.1;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 505.6;
+      value : 410;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 370.2;
+      value : 240.4;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 230.7;
+      value : 207.4;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08563, 0.09932, 0.1337, 0.2069, 0.3644", \
-            "0.1156, 0.1292, 0.1636, 0.2373, 0.3957", \
-            "0.1799, 0.195, 0.2313, 0.3058, 0.4643", \
-            "0.3078, 0.3278, 0.3747, 0.4557, 0.6146", \
-            "0.4041, 0.4277, 0.4852, 0.5779, 0.7407" \
+            "0.06023, 0.0697, 0.09764, 0.168, 0.325", \
+            "0.09251, 0.102, 0.1299, 0.2002, 0.3557", \
+            "0.1519, 0.1647, 0.1948, 0.2652, 0.4228", \
+            "0.2548, 0.2742, 0.3176, 0.392, 0.5491", \
+            "0.3309, 0.3539, 0.4089, 0.4953, 0.656" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02408, 0.03451, 0.06977, 0.1676, 0.3963", \
-            "0.02409, 0.03468, 0.06997, 0.1676, 0.3966", \
-            "0.03004, 0.0405, 0.07424, 0.1694, 0.3965", \
-            "0.05247, 0.06418, 0.09702, 0.182, 0.4012", \
-            "0.07584, 0.08855, 0.1248, 0.2038, 0.4112" \
+            "0.01316, 0.02215, 0.05877, 0.1607, 0.3912", \
+            "0.01401, 0.02275, 0.05896, 0.1608, 0.3916", \
+            "0.02363, 0.03181, 0.0629, 0.1617, 0.3915", \
+            "0.04656, 0.05775, 0.08653, 0.171, 0.3948", \
+            "0.06686, 0.07984, 0.1141, 0.191, 0.4047" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09895, 0.1134, 0.1483, 0.2149, 0.3486", \
-            "0.1287, 0.1431, 0.178, 0.245, 0.3795", \
-            "0.1936, 0.2091, 0.246, 0.3144, 0.4493", \
-            "0.3146, 0.3342, 0.38, 0.4567, 0.5948", \
-            "0.4009, 0.4237, 0.4786, 0.5663, 0.7106" \
+            "0.06384, 0.07304, 0.09796, 0.1573, 0.2886", \
+            "0.0932, 0.1024, 0.1274, 0.1867, 0.3176", \
+            "0.1476, 0.1595, 0.1872, 0.2474, 0.3797", \
+            "0.2332, 0.2508, 0.29, 0.3558, 0.4882", \
+            "0.2863, 0.3076, 0.3572, 0.4344, 0.5718" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02815, 0.03792, 0.06773, 0.1438, 0.3218", \
-            "0.02819, 0.03802, 0.06796, 0.1441, 0.3223", \
-            "0.0341, 0.04374, 0.07264, 0.1462, 0.3228", \
-            "0.05652, 0.06663, 0.09525, 0.1631, 0.3313", \
-            "0.07986, 0.09066, 0.1212, 0.1861, 0.3449" \
+            "0.01284, 0.02054, 0.04931, 0.1294, 0.3123", \
+            "0.01341, 0.02101, 0.04955, 0.1296, 0.3127", \
+            "0.02245, 0.02957, 0.0547, 0.1315, 0.3132", \
+            "0.04493, 0.05394, 0.07747, 0.1432, 0.3178", \
+            "0.06512, 0.07567, 0.1032, 0.1639, 0.3302" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08294, 0.09648, 0.1306, 0.2038, 0.3613", \
-            "0.1136, 0.1271, 0.1613, 0.2349, 0.3932", \
-            "0.179, 0.194, 0.2303, 0.3048, 0.4632", \
-            "0.307, 0.3271, 0.3741, 0.455, 0.6139", \
-            "0.4033, 0.4269, 0.4845, 0.5772, 0.7399" \
+            "0.06331, 0.07278, 0.1007, 0.1711, 0.3282", \
+            "0.0942, 0.1037, 0.1316, 0.2019, 0.3574", \
+            "0.1534, 0.1662, 0.1963, 0.2668, 0.4244", \
+            "0.2561, 0.2754, 0.3188, 0.3933, 0.5504", \
+            "0.3319, 0.355, 0.4099, 0.4963, 0.6571" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02353, 0.03399, 0.06938, 0.1675, 0.3963", \
-            "0.02364, 0.03415, 0.0696, 0.1676, 0.3966", \
-            "0.02998, 0.04039, 0.07411, 0.1693, 0.3965", \
-            "0.05265, 0.06435, 0.09711, 0.182, 0.4012", \
-            "0.07602, 0.08871, 0.125, 0.2038, 0.4112" \
+            "0.01314, 0.02216, 0.05877, 0.1607, 0.3912", \
+            "0.01387, 0.02269, 0.05895, 0.1607, 0.3916", \
+            "0.02351, 0.03171, 0.06294, 0.1618, 0.3914", \
+            "0.04653, 0.05772, 0.08649, 0.171, 0.395", \
+            "0.06681, 0.07989, 0.1141, 0.191, 0.4048" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.102, 0.1165, 0.1513, 0.2181, 0.3518", \
-            "0.1311, 0.1456, 0.1804, 0.2475, 0.3821", \
-            "0.1949, 0.2104, 0.2473, 0.3158, 0.4507", \
-            "0.315, 0.3346, 0.3804, 0.4571, 0.5952", \
-            "0.4011, 0.4239, 0.4786, 0.5663, 0.7106" \
+            "0.06111, 0.07033, 0.09525, 0.1546, 0.2857", \
+            "0.09236, 0.1016, 0.1265, 0.1859, 0.3168", \
+            "0.1472, 0.1592, 0.187, 0.2473, 0.3797", \
+            "0.2334, 0.251, 0.2902, 0.3561, 0.4886", \
+            "0.2867, 0.3079, 0.3575, 0.4348, 0.5722" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02824, 0.03801, 0.06784, 0.1438, 0.3218", \
-            "0.02828, 0.03812, 0.06809, 0.1442, 0.3223", \
-            "0.03404, 0.04373, 0.07271, 0.1464, 0.3228", \
-            "0.05624, 0.06637, 0.09513, 0.163, 0.3314", \
-            "0.07961, 0.09041, 0.1211, 0.1859, 0.345" \
+            "0.01281, 0.02051, 0.0493, 0.1294, 0.3123", \
+            "0.01345, 0.02101, 0.04952, 0.1296, 0.3127", \
+            "0.02252, 0.02963, 0.05485, 0.1317, 0.3133", \
+            "0.04494, 0.05396, 0.07748, 0.1431, 0.318", \
+            "0.06512, 0.07568, 0.1032, 0.164, 0.3306" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06979, 0.0834, 0.1177, 0.1909, 0.3485", \
-            "0.09819, 0.1116, 0.1457, 0.2191, 0.3768", \
-            "0.1538, 0.17, 0.2075, 0.2825, 0.4407", \
-            "0.2557, 0.2769, 0.3278, 0.4103, 0.5687", \
-            "0.3323, 0.3558, 0.4166, 0.5137, 0.6766" \
+            "0.08457, 0.09403, 0.122, 0.1923, 0.3497", \
+            "0.1149, 0.1244, 0.1524, 0.2236, 0.3815", \
+            "0.1607, 0.1701, 0.1982, 0.2692, 0.4286", \
+            "0.2414, 0.251, 0.2791, 0.3499, 0.5101", \
+            "0.2993, 0.309, 0.3371, 0.4079, 0.567" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02283, 0.0334, 0.06911, 0.1674, 0.3963", \
-            "0.02291, 0.03361, 0.06942, 0.1676, 0.3963", \
-            "0.03453, 0.0449, 0.07691, 0.1707, 0.397", \
-            "0.06094, 0.07386, 0.1075, 0.1871, 0.4032", \
-            "0.08633, 0.0997, 0.1393, 0.2151, 0.4172" \
+            "0.01318, 0.02217, 0.05877, 0.1607, 0.3912", \
+            "0.01312, 0.02221, 0.05881, 0.1608, 0.3914", \
+            "0.01317, 0.02226, 0.05879, 0.1608, 0.3913", \
+            "0.01375, 0.02268, 0.05899, 0.1608, 0.3914", \
+            "0.01451, 0.0232, 0.05914, 0.161, 0.3914" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08868, 0.1032, 0.1381, 0.205, 0.3389", \
-            "0.1143, 0.1286, 0.1634, 0.2303, 0.3645", \
-            "0.1729, 0.189, 0.2267, 0.2961, 0.4311", \
-            "0.2801, 0.3008, 0.3499, 0.4275, 0.5649", \
-            "0.363, 0.3864, 0.4448, 0.5359, 0.6798" \
+            "0.08947, 0.09867, 0.1236, 0.1829, 0.3149", \
+            "0.1192, 0.1284, 0.1534, 0.2131, 0.3453", \
+            "0.1636, 0.1728, 0.1978, 0.2577, 0.3914", \
+            "0.2376, 0.2469, 0.272, 0.3318, 0.4657", \
+            "0.288, 0.2974, 0.3226, 0.3824, 0.5158" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02733, 0.03721, 0.06732, 0.1436, 0.3219", \
-            "0.027, 0.03711, 0.06746, 0.1439, 0.322", \
-            "0.0383, 0.04758, 0.07544, 0.1482, 0.3234", \
-            "0.06652, 0.07735, 0.1055, 0.1682, 0.3338", \
-            "0.09285, 0.1047, 0.1371, 0.1974, 0.3504" \
+            "0.01286, 0.02054, 0.0493, 0.1294, 0.3123", \
+            "0.01282, 0.02057, 0.04941, 0.1296, 0.3126", \
+            "0.01287, 0.02065, 0.04944, 0.1295, 0.3127", \
+            "0.01326, 0.02096, 0.04956, 0.1295, 0.3126", \
+            "0.01386, 0.02145, 0.04982, 0.1296, 0.3127" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09801, 0.1117, 0.1459, 0.2192, 0.3774", \
-            "0.1292, 0.1429, 0.1772, 0.2509, 0.4098", \
-            "0.1881, 0.2017, 0.2357, 0.3087, 0.4678", \
-            "0.2818, 0.2963, 0.3315, 0.4054, 0.5638", \
-            "0.3453, 0.3611, 0.398, 0.4731, 0.6335" \
+            "0.06825, 0.07773, 0.1057, 0.1759, 0.3332", \
+            "0.09544, 0.1049, 0.1329, 0.2035, 0.3609", \
+            "0.1365, 0.1463, 0.1745, 0.2452, 0.4036", \
+            "0.209, 0.2204, 0.2494, 0.3201, 0.4779", \
+            "0.259, 0.2721, 0.3029, 0.3735, 0.5312" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02438, 0.03478, 0.06997, 0.1677, 0.3962", \
-            "0.02443, 0.0349, 0.07009, 0.1677, 0.3966", \
-            "0.02473, 0.03503, 0.06957, 0.1672, 0.3966", \
-            "0.02863, 0.03867, 0.07241, 0.1683, 0.3955", \
-            "0.03367, 0.04372, 0.07606, 0.1716, 0.3995" \
+            "0.01307, 0.0221, 0.05876, 0.1607, 0.3912", \
+            "0.01322, 0.02227, 0.0588, 0.1608, 0.3915", \
+            "0.01461, 0.02333, 0.05916, 0.1607, 0.3915", \
+            "0.0193, 0.02752, 0.06098, 0.1613, 0.3916", \
+            "0.02381, 0.0324, 0.06357, 0.162, 0.3918" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1048, 0.1193, 0.1541, 0.2209, 0.3549", \
-            "0.1362, 0.1507, 0.1856, 0.2527, 0.388", \
-            "0.1977, 0.2119, 0.2462, 0.3125, 0.4476", \
-            "0.3026, 0.3172, 0.3524, 0.4197, 0.5544", \
-            "0.3804, 0.3958, 0.4323, 0.5008, 0.6383" \
+            "0.066, 0.07523, 0.1001, 0.1594, 0.2911", \
+            "0.09271, 0.1019, 0.1269, 0.1866, 0.318", \
+            "0.1342, 0.1436, 0.1688, 0.2285, 0.3615", \
+            "0.2117, 0.2224, 0.2489, 0.3089, 0.4416", \
+            "0.2679, 0.2801, 0.3083, 0.3688, 0.5011" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02825, 0.03808, 0.06792, 0.1438, 0.3219", \
-            "0.02826, 0.03806, 0.06794, 0.1441, 0.3222", \
-            "0.02782, 0.03749, 0.06683, 0.1431, 0.322", \
-            "0.03059, 0.04015, 0.06941, 0.1445, 0.3209", \
-            "0.03519, 0.04444, 0.07283, 0.1477, 0.3268" \
+            "0.01278, 0.0205, 0.04929, 0.1294, 0.3123", \
+            "0.01286, 0.02064, 0.04942, 0.1296, 0.3127", \
+            "0.01384, 0.02142, 0.04981, 0.1297, 0.3127", \
+            "0.01827, 0.02548, 0.05215, 0.1303, 0.3127", \
+            "0.02282, 0.03013, 0.0553, 0.1318, 0.3129" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09801, 0.1117, 0.1459, 0.2192, 0.3774", \
-            "0.1292, 0.1429, 0.1772, 0.2509, 0.4098", \
-            "0.1881, 0.2017, 0.2357, 0.3087, 0.4678", \
-            "0.2818, 0.2963, 0.3315, 0.4103, 0.5687", \
-            "0.3453, 0.3611, 0.4166, 0.5137, 0.6766" \
+            "0.08457, 0.09403, 0.122, 0.1923, 0.3497", \
+            "0.1149, 0.1244, 0.1524, 0.2236, 0.3815", \
+            "0.1607, 0.1701, 0.1982, 0.2692, 0.4286", \
+            "0.2414, 0.251, 0.2791, 0.3499, 0.5101", \
+            "0.2993, 0.309, 0.3371, 0.4079, 0.567" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02438, 0.03478, 0.06997, 0.1677, 0.3963", \
-            "0.02443, 0.0349, 0.07009, 0.1677, 0.3966", \
-            "0.03453, 0.0449, 0.07691, 0.1707, 0.397", \
-            "0.06094, 0.07386, 0.1075, 0.1871, 0.4032", \
-            "0.08633, 0.0997, 0.1393, 0.2151, 0.4172" \
+            "0.01318, 0.02217, 0.05877, 0.1607, 0.3912", \
+            "0.01322, 0.02227, 0.05881, 0.1608, 0.3915", \
+            "0.01461, 0.02333, 0.05916, 0.1608, 0.3915", \
+            "0.0193, 0.02752, 0.06098, 0.1613, 0.3916", \
+            "0.02381, 0.0324, 0.06357, 0.162, 0.3918" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1048, 0.1193, 0.1541, 0.2209, 0.3549", \
-            "0.1362, 0.1507, 0.1856, 0.2527, 0.388", \
-            "0.1977, 0.2119, 0.2462, 0.3125, 0.4476", \
-            "0.3026, 0.3172, 0.3524, 0.4275, 0.5649", \
-            "0.3804, 0.3958, 0.4448, 0.5359, 0.6798" \
+            "0.08947, 0.09867, 0.1236, 0.1829, 0.3149", \
+            "0.1192, 0.1284, 0.1534, 0.2131, 0.3453", \
+            "0.1636, 0.1728, 0.1978, 0.2577, 0.3914", \
+            "0.2376, 0.2469, 0.272, 0.3318, 0.4657", \
+            "0.288, 0.2974, 0.3226, 0.3824, 0.5158" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02825, 0.03808, 0.06792, 0.1438, 0.3219", \
-            "0.02826, 0.03806, 0.06794, 0.1441, 0.3222", \
-            "0.0383, 0.04758, 0.07544, 0.1482, 0.3234", \
-            "0.06652, 0.07735, 0.1055, 0.1682, 0.3338", \
-            "0.09285, 0.1047, 0.1371, 0.1974, 0.3504" \
+            "0.01286, 0.02054, 0.0493, 0.1294, 0.3123", \
+            "0.01286, 0.02064, 0.04942, 0.1296, 0.3127", \
+            "0.01384, 0.02142, 0.04981, 0.1297, 0.3127", \
+            "0.01827, 0.02548, 0.05215, 0.1303, 0.3127", \
+            "0.02282, 0.03013, 0.0553, 0.1318, 0.3129" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01808, 0.01808, 0.01865, 0.01919, 0.01955", \
-            "0.01798, 0.01793, 0.01821, 0.01889, 0.01894", \
-            "0.0198, 0.01931, 0.01921, 0.01959, 0.02021", \
-            "0.03087, 0.0291, 0.0276, 0.02704, 0.02711", \
-            "0.04691, 0.04414, 0.04108, 0.03951, 0.03894" \
+            "0.005282, 0.005514, 0.006172, 0.006564, 0.006911", \
+            "0.005202, 0.005357, 0.005876, 0.006298, 0.0065", \
+            "0.008005, 0.007729, 0.007807, 0.008182, 0.008439", \
+            "0.02205, 0.0205, 0.01937, 0.01907, 0.01914", \
+            "0.04104, 0.03858, 0.0361, 0.03498, 0.03465" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02731, 0.02714, 0.02765, 0.0282, 0.02788", \
-            "0.02732, 0.02697, 0.02734, 0.02795, 0.02818", \
-            "0.02949, 0.02863, 0.02841, 0.02883, 0.02925", \
-            "0.04113, 0.039, 0.03711, 0.03659, 0.03673", \
-            "0.05734, 0.05435, 0.05069, 0.04913, 0.04871" \
+            "0.02356, 0.02404, 0.02473, 0.02498, 0.02502", \
+            "0.0236, 0.02399, 0.02459, 0.02486, 0.02471", \
+            "0.02637, 0.02612, 0.02637, 0.02684, 0.02705", \
+            "0.04048, 0.03885, 0.03779, 0.03771, 0.03797", \
+            "0.05956, 0.05705, 0.05448, 0.05362, 0.05352" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01363, 0.01367, 0.01428, 0.01483, 0.01519", \
-            "0.01348, 0.01345, 0.01386, 0.01447, 0.01464", \
-            "0.01532, 0.01483, 0.01474, 0.01512, 0.01573", \
-            "0.02639, 0.02462, 0.02311, 0.02255, 0.02262", \
-            "0.04242, 0.03965, 0.03658, 0.03499, 0.03445" \
+            "0.008422, 0.008807, 0.009539, 0.009864, 0.01028", \
+            "0.008497, 0.008797, 0.009381, 0.009629, 0.009812", \
+            "0.01134, 0.01106, 0.01115, 0.01153, 0.01181", \
+            "0.02539, 0.02385, 0.02272, 0.02242, 0.0225", \
+            "0.0444, 0.04194, 0.03946, 0.03833, 0.038" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03174, 0.03163, 0.03215, 0.03264, 0.03361", \
-            "0.03179, 0.03144, 0.0318, 0.0324, 0.03186", \
-            "0.0339, 0.03303, 0.03282, 0.03323, 0.03366", \
-            "0.04551, 0.04339, 0.04147, 0.041, 0.04114", \
-            "0.06174, 0.05875, 0.0551, 0.0535, 0.05312" \
+            "0.02002, 0.02064, 0.02132, 0.02158, 0.02182", \
+            "0.02022, 0.0205, 0.02116, 0.02146, 0.02137", \
+            "0.02299, 0.02274, 0.02277, 0.02347, 0.02366", \
+            "0.0371, 0.03548, 0.03442, 0.03434, 0.03461", \
+            "0.05621, 0.05369, 0.05112, 0.05026, 0.05015" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01179, 0.01204, 0.01285, 0.01333, 0.01355", \
-            "0.0109, 0.01094, 0.01155, 0.01214, 0.01224", \
-            "0.01421, 0.01353, 0.01344, 0.01386, 0.01432", \
-            "0.03353, 0.03128, 0.02942, 0.02894, 0.029", \
-            "0.06097, 0.05775, 0.05393, 0.0524, 0.05194" \
+            "0.008148, 0.008403, 0.008969, 0.009396, 0.00959", \
+            "0.007806, 0.008295, 0.009201, 0.009276, 0.009528", \
+            "0.009288, 0.009673, 0.01035, 0.01078, 0.01091", \
+            "0.01781, 0.01812, 0.01875, 0.01934, 0.01887", \
+            "0.03032, 0.03057, 0.03115, 0.03172, 0.03069" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03566, 0.03559, 0.03627, 0.03687, 0.03691", \
-            "0.03496, 0.03473, 0.03527, 0.03593, 0.03597", \
-            "0.03898, 0.03787, 0.03762, 0.03815, 0.03846", \
-            "0.05908, 0.05651, 0.05407, 0.05359, 0.05375", \
-            "0.08672, 0.08341, 0.07877, 0.07709, 0.07674" \
+            "0.03305, 0.03263, 0.03449, 0.0345, 0.0346", \
+            "0.0332, 0.03372, 0.03457, 0.03462, 0.03394", \
+            "0.03484, 0.03534, 0.03604, 0.0364, 0.03537", \
+            "0.04349, 0.04395, 0.04463, 0.04502, 0.04598", \
+            "0.0561, 0.05646, 0.05716, 0.05768, 0.05685" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03865, 0.0387, 0.03907, 0.03939, 0.04138", \
-            "0.0392, 0.03914, 0.03955, 0.03999, 0.03915", \
-            "0.04219, 0.04206, 0.04235, 0.04282, 0.04344", \
-            "0.05616, 0.05577, 0.05576, 0.05615, 0.05654", \
-            "0.07703, 0.07628, 0.07585, 0.07604, 0.07647" \
+            "0.01952, 0.0198, 0.02063, 0.02078, 0.01908", \
+            "0.01914, 0.01962, 0.01987, 0.02038, 0.02064", \
+            "0.02097, 0.02121, 0.02177, 0.02218, 0.02169", \
+            "0.03079, 0.03081, 0.03116, 0.03159, 0.03206", \
+            "0.04491, 0.04468, 0.04481, 0.04524, 0.04557" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02215, 0.02207, 0.02237, 0.02295, 0.02348", \
-            "0.02263, 0.02231, 0.02267, 0.02325, 0.02319", \
-            "0.02527, 0.0249, 0.02522, 0.02577, 0.02627", \
-            "0.03884, 0.03822, 0.03824, 0.0387, 0.03917", \
-            "0.05952, 0.05856, 0.0581, 0.05825, 0.05872" \
+            "0.01772, 0.0184, 0.01902, 0.01937, 0.01961", \
+            "0.01748, 0.01799, 0.01855, 0.01884, 0.01855", \
+            "0.01914, 0.0195, 0.02019, 0.02063, 0.02047", \
+            "0.02891, 0.02895, 0.02944, 0.02994, 0.03018", \
+            "0.04303, 0.04279, 0.04306, 0.04354, 0.04386" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02522, 0.02537, 0.02596, 0.02636, 0.02746", \
-            "0.02505, 0.02504, 0.02555, 0.02607, 0.0257", \
-            "0.0282, 0.0278, 0.02789, 0.02834, 0.02888", \
-            "0.04484, 0.04352, 0.04259, 0.04254, 0.04277", \
-            "0.069, 0.06702, 0.06489, 0.06422, 0.06421" \
+            "0.01383, 0.0141, 0.0148, 0.01509, 0.01433", \
+            "0.01347, 0.01396, 0.01454, 0.01483, 0.01508", \
+            "0.01513, 0.01544, 0.01606, 0.01648, 0.0163", \
+            "0.0243, 0.02447, 0.02495, 0.02546, 0.02546", \
+            "0.03762, 0.03763, 0.03798, 0.03848, 0.03813" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02891, 0.02883, 0.02932, 0.02991, 0.0302", \
-            "0.02879, 0.02852, 0.02897, 0.02959, 0.02958", \
-            "0.03213, 0.03139, 0.03142, 0.03196, 0.03237", \
-            "0.04896, 0.04737, 0.04616, 0.04615, 0.04646", \
-            "0.07312, 0.07098, 0.06844, 0.06767, 0.06773" \
+            "0.02538, 0.02551, 0.02675, 0.02694, 0.0271", \
+            "0.02534, 0.02586, 0.02656, 0.02673, 0.02625", \
+            "0.02699, 0.02742, 0.02811, 0.02852, 0.02792", \
+            "0.0362, 0.03645, 0.03703, 0.03748, 0.03808", \
+            "0.04957, 0.04962, 0.05011, 0.05061, 0.05036" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005401;
-      rise_capacitance : 0.005401;
-      rise_capacitance_range (0.0054, 0.005401);
-      fall_capacitance : 0.005401;
-      fall_capacitance_range (0.005401, 0.005401);
+      capacitance : 0.006216;
+      rise_capacitance : 0.006216;
+      rise_capacitance_range (0.002187, 0.01025);
+      fall_capacitance : 0.006216;
+      fall_capacitance_range (0.002187, 0.01025);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001839");
+          values ("-0.0006807");
         }
         fall_power (scalar) {
-          values ("0.009747");
+          values ("0.0006806");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005479;
-      rise_capacitance : 0.005478;
-      rise_capacitance_range (0.005415, 0.005541);
-      fall_capacitance : 0.005479;
-      fall_capacitance_range (0.005416, 0.005542);
+      capacitance : 0.006504;
+      rise_capacitance : 0.006504;
+      rise_capacitance_range (0.002297, 0.01071);
+      fall_capacitance : 0.006504;
+      fall_capacitance_range (0.002297, 0.01071);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008116");
+          values ("-0.002107");
         }
         fall_power (scalar) {
-          values ("0.008687");
+          values ("0.002107");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01172;
-      rise_capacitance : 0.01172;
-      rise_capacitance_range (0.009874, 0.01357);
-      fall_capacitance : 0.01172;
-      fall_capacitance_range (0.009874, 0.01357);
+      capacitance : 0.006856;
+      rise_capacitance : 0.006855;
+      rise_capacitance_range (0.005645, 0.008063);
+      fall_capacitance : 0.006856;
+      fall_capacitance_range (0.005646, 0.008063);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002912");
+          values ("-0.001602");
         }
         fall_power (scalar) {
-          values ("0.01761");
+          values ("0.01195");
         }
       }
     }

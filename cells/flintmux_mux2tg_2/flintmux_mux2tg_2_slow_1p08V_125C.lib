@@ -50,38 +50,38 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_2) {
-    area : 23.5872;
-    cell_leakage_power : 1732;
+    area : 19.9584;
+    cell_leakage_power : 1341;
     leakage_power () {
-      value : 1284;
+      value : 1576;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1554;
+      value : 1834;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2036;
+      value : 1481;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1811;
+      value : 1203;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1544;
+      value : 941.6;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2306;
+      value : 1739;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1526;
+      value : 846.3;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1793;
+      value : 1108;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2065, 0.2386, 0.3192, 0.4969, 0.8867", \
-            "0.2407, 0.2729, 0.3535, 0.5313, 0.9208", \
-            "0.3399, 0.372, 0.4527, 0.6316, 1.021", \
-            "0.6115, 0.6525, 0.7442, 0.9267, 1.316", \
-            "0.8312, 0.8828, 0.993, 1.184, 1.574" \
+            "0.1409, 0.1629, 0.2306, 0.4037, 0.793", \
+            "0.1741, 0.1962, 0.2638, 0.4367, 0.825", \
+            "0.2814, 0.3041, 0.3716, 0.5448, 0.9333", \
+            "0.5277, 0.5638, 0.6412, 0.8142, 1.202", \
+            "0.7099, 0.7589, 0.8563, 1.032, 1.418" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05621, 0.07982, 0.1639, 0.4018, 0.9552", \
-            "0.05633, 0.08004, 0.1643, 0.4019, 0.9551", \
-            "0.05664, 0.08042, 0.1645, 0.4022, 0.9551", \
-            "0.08515, 0.1081, 0.1841, 0.4099, 0.9564", \
-            "0.1209, 0.1467, 0.2186, 0.4271, 0.9623" \
+            "0.02978, 0.05157, 0.1408, 0.3872, 0.9431", \
+            "0.02986, 0.05167, 0.141, 0.3876, 0.9431", \
+            "0.03397, 0.05394, 0.1414, 0.3875, 0.9432", \
+            "0.07016, 0.08829, 0.1573, 0.3916, 0.9444", \
+            "0.1056, 0.1284, 0.189, 0.4012, 0.9482" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2354, 0.2791, 0.3631, 0.5263, 0.861", \
-            "0.2773, 0.3131, 0.397, 0.5601, 0.8949", \
-            "0.3767, 0.4123, 0.4965, 0.6611, 0.9961", \
-            "0.6478, 0.6901, 0.7844, 0.9556, 1.292", \
-            "0.8592, 0.91, 1.02, 1.203, 1.543" \
+            "0.1503, 0.1723, 0.2331, 0.3813, 0.7126", \
+            "0.1784, 0.2003, 0.2611, 0.4081, 0.7382", \
+            "0.281, 0.3034, 0.3647, 0.5129, 0.8432", \
+            "0.5152, 0.5484, 0.6204, 0.7708, 1.101", \
+            "0.681, 0.7251, 0.8138, 0.9692, 1.298" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06889, 0.0917, 0.1625, 0.3467, 0.7796", \
-            "0.06896, 0.0918, 0.1627, 0.3471, 0.7798", \
-            "0.06915, 0.0921, 0.1631, 0.3473, 0.7798", \
-            "0.09538, 0.1178, 0.1844, 0.3596, 0.7833", \
-            "0.1297, 0.1537, 0.2184, 0.383, 0.7951" \
+            "0.03008, 0.0487, 0.1187, 0.3136, 0.7564", \
+            "0.03015, 0.04877, 0.1188, 0.3137, 0.7564", \
+            "0.03344, 0.0509, 0.1195, 0.3138, 0.7564", \
+            "0.067, 0.08287, 0.1393, 0.3212, 0.7591", \
+            "0.1016, 0.1202, 0.1704, 0.3345, 0.7645" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1999, 0.2315, 0.3116, 0.4891, 0.8789", \
-            "0.2344, 0.2661, 0.3462, 0.5238, 0.9133", \
-            "0.3359, 0.3675, 0.4476, 0.6262, 1.016", \
-            "0.6098, 0.6507, 0.7422, 0.9246, 1.314", \
-            "0.8295, 0.8811, 0.9914, 1.183, 1.573" \
+            "0.1498, 0.1719, 0.2396, 0.4128, 0.802", \
+            "0.1791, 0.2012, 0.2688, 0.4417, 0.83", \
+            "0.285, 0.3076, 0.3751, 0.5483, 0.9368", \
+            "0.5313, 0.5674, 0.6447, 0.8178, 1.206", \
+            "0.7135, 0.7624, 0.8597, 1.035, 1.422" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05478, 0.07847, 0.1631, 0.4016, 0.9551", \
-            "0.05498, 0.07871, 0.1634, 0.4018, 0.9551", \
-            "0.05546, 0.07915, 0.1638, 0.4017, 0.9551", \
-            "0.08513, 0.108, 0.1841, 0.4099, 0.9565", \
-            "0.1212, 0.147, 0.2188, 0.4271, 0.9626" \
+            "0.02979, 0.05156, 0.1408, 0.3872, 0.9431", \
+            "0.0299, 0.05164, 0.1409, 0.3875, 0.9431", \
+            "0.03365, 0.05365, 0.1413, 0.3875, 0.9431", \
+            "0.06984, 0.08795, 0.1573, 0.3918, 0.9446", \
+            "0.1053, 0.1282, 0.1888, 0.4014, 0.9486" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2436, 0.286, 0.3702, 0.5335, 0.8682", \
-            "0.2838, 0.3197, 0.4038, 0.5669, 0.9017", \
-            "0.3815, 0.4173, 0.5017, 0.6662, 1.001", \
-            "0.6499, 0.6923, 0.7867, 0.958, 1.295", \
-            "0.8604, 0.9112, 1.021, 1.204, 1.545" \
+            "0.1408, 0.1628, 0.2237, 0.3717, 0.7026", \
+            "0.1739, 0.1959, 0.2567, 0.4037, 0.7338", \
+            "0.2793, 0.3018, 0.3631, 0.5114, 0.8417", \
+            "0.5144, 0.5477, 0.6199, 0.7706, 1.102", \
+            "0.6809, 0.7251, 0.8138, 0.9695, 1.299" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06911, 0.09195, 0.1627, 0.3468, 0.7798", \
-            "0.06919, 0.0921, 0.1632, 0.3471, 0.7797", \
-            "0.06936, 0.09238, 0.1635, 0.3472, 0.7798", \
-            "0.09513, 0.1177, 0.1844, 0.3598, 0.7834", \
-            "0.1291, 0.1534, 0.2182, 0.3829, 0.7955" \
+            "0.03003, 0.04864, 0.1187, 0.3135, 0.7564", \
+            "0.03008, 0.04873, 0.1189, 0.3137, 0.7563", \
+            "0.03373, 0.05105, 0.1194, 0.3137, 0.7564", \
+            "0.06713, 0.08306, 0.1397, 0.3218, 0.7597", \
+            "0.1016, 0.1203, 0.1704, 0.3348, 0.7651" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1652, 0.1971, 0.2775, 0.4553, 0.8448", \
-            "0.1948, 0.2267, 0.307, 0.4848, 0.8743", \
-            "0.2888, 0.3206, 0.4009, 0.5792, 0.9689", \
-            "0.5098, 0.5564, 0.6538, 0.8366, 1.226", \
-            "0.6759, 0.7332, 0.8544, 1.047, 1.435" \
+            "0.1984, 0.2204, 0.288, 0.461, 0.8509", \
+            "0.2337, 0.2558, 0.3236, 0.4974, 0.8856", \
+            "0.3265, 0.3486, 0.4166, 0.592, 0.9804", \
+            "0.5126, 0.5347, 0.6026, 0.7773, 1.166", \
+            "0.6509, 0.6732, 0.741, 0.9154, 1.304" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05348, 0.07748, 0.1626, 0.4016, 0.955", \
-            "0.05338, 0.07758, 0.1628, 0.4019, 0.9551", \
-            "0.05709, 0.0797, 0.1638, 0.4019, 0.955", \
-            "0.1024, 0.1269, 0.1959, 0.4148, 0.9588", \
-            "0.1423, 0.1726, 0.2429, 0.4365, 0.9669" \
+            "0.02983, 0.0516, 0.1408, 0.3872, 0.9431", \
+            "0.02983, 0.05168, 0.141, 0.3876, 0.9431", \
+            "0.02982, 0.0517, 0.1409, 0.3874, 0.9431", \
+            "0.03021, 0.05192, 0.1409, 0.3873, 0.943", \
+            "0.0311, 0.05248, 0.1412, 0.3876, 0.9431" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2126, 0.2537, 0.3382, 0.5019, 0.8364", \
-            "0.2424, 0.2783, 0.3626, 0.5262, 0.861", \
-            "0.332, 0.3674, 0.4514, 0.6157, 0.9507", \
-            "0.5649, 0.6115, 0.7103, 0.8827, 1.221", \
-            "0.7342, 0.7906, 0.9096, 1.094, 1.433" \
+            "0.2109, 0.2329, 0.2937, 0.4414, 0.7728", \
+            "0.2452, 0.2672, 0.3282, 0.477, 0.807", \
+            "0.339, 0.361, 0.422, 0.5718, 0.902", \
+            "0.5205, 0.5425, 0.6037, 0.7529, 1.083", \
+            "0.6488, 0.6709, 0.7321, 0.8812, 1.211" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06719, 0.09043, 0.1618, 0.3465, 0.7796", \
-            "0.06718, 0.09028, 0.1619, 0.347, 0.7798", \
-            "0.06712, 0.09053, 0.1625, 0.3468, 0.7796", \
-            "0.1146, 0.1364, 0.1968, 0.367, 0.7875", \
-            "0.1578, 0.1839, 0.2438, 0.3949, 0.8021" \
+            "0.0301, 0.04872, 0.1187, 0.3135, 0.7564", \
+            "0.03011, 0.04882, 0.1189, 0.314, 0.7564", \
+            "0.03013, 0.04883, 0.1189, 0.3137, 0.7564", \
+            "0.03041, 0.04902, 0.1189, 0.314, 0.7564", \
+            "0.03097, 0.04947, 0.1191, 0.3139, 0.7563" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2393, 0.2716, 0.3519, 0.5298, 0.92", \
-            "0.2723, 0.3044, 0.3848, 0.5626, 0.9523", \
-            "0.3759, 0.4081, 0.4888, 0.6677, 1.057", \
-            "0.6092, 0.6421, 0.7229, 0.9004, 1.288", \
-            "0.7733, 0.8079, 0.8905, 1.069, 1.457" \
+            "0.1576, 0.1796, 0.2473, 0.42, 0.8091", \
+            "0.1916, 0.2137, 0.2815, 0.4549, 0.8432", \
+            "0.2777, 0.2999, 0.3677, 0.5415, 0.9299", \
+            "0.449, 0.4729, 0.5413, 0.7153, 1.104", \
+            "0.5728, 0.5994, 0.6691, 0.8428, 1.23" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05674, 0.08035, 0.1642, 0.4019, 0.9549", \
-            "0.05679, 0.08048, 0.1647, 0.402, 0.9552", \
-            "0.05701, 0.08046, 0.1643, 0.4021, 0.9552", \
-            "0.06013, 0.08279, 0.165, 0.3997, 0.9534", \
-            "0.06655, 0.0883, 0.1684, 0.4022, 0.9516" \
+            "0.02964, 0.05149, 0.1408, 0.3871, 0.943", \
+            "0.02968, 0.0516, 0.1409, 0.3875, 0.9431", \
+            "0.03061, 0.05214, 0.1409, 0.3876, 0.9431", \
+            "0.03669, 0.0565, 0.1422, 0.3877, 0.943", \
+            "0.04442, 0.06291, 0.1446, 0.3882, 0.943" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2576, 0.2933, 0.3773, 0.5411, 0.8768", \
-            "0.2918, 0.3276, 0.4115, 0.5745, 0.9094", \
-            "0.3935, 0.4294, 0.5137, 0.6783, 1.013", \
-            "0.6319, 0.6676, 0.7512, 0.9138, 1.246", \
-            "0.8098, 0.8463, 0.9312, 1.095, 1.428" \
+            "0.1503, 0.1724, 0.2332, 0.3807, 0.7117", \
+            "0.1851, 0.2071, 0.2679, 0.4149, 0.7451", \
+            "0.2683, 0.2904, 0.3515, 0.5002, 0.8305", \
+            "0.4424, 0.4656, 0.5277, 0.6767, 1.007", \
+            "0.5746, 0.6001, 0.6643, 0.8134, 1.143" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06912, 0.09205, 0.1629, 0.3468, 0.7798", \
-            "0.06923, 0.09215, 0.1632, 0.347, 0.7798", \
-            "0.06917, 0.09211, 0.1631, 0.3473, 0.7798", \
-            "0.0696, 0.09216, 0.1621, 0.3428, 0.7764", \
-            "0.07361, 0.09573, 0.165, 0.3462, 0.7746" \
+            "0.03002, 0.04864, 0.1187, 0.3136, 0.7564", \
+            "0.03006, 0.04875, 0.1189, 0.314, 0.7565", \
+            "0.03058, 0.04914, 0.1191, 0.3138, 0.7563", \
+            "0.03529, 0.05287, 0.1207, 0.3141, 0.7565", \
+            "0.04255, 0.05922, 0.1242, 0.3151, 0.7565" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2393, 0.2716, 0.3519, 0.5298, 0.92", \
-            "0.2723, 0.3044, 0.3848, 0.5626, 0.9523", \
-            "0.3759, 0.4081, 0.4888, 0.6677, 1.057", \
-            "0.6092, 0.6421, 0.7229, 0.9004, 1.288", \
-            "0.7733, 0.8079, 0.8905, 1.069, 1.457" \
+            "0.1984, 0.2204, 0.288, 0.461, 0.8509", \
+            "0.2337, 0.2558, 0.3236, 0.4974, 0.8856", \
+            "0.3265, 0.3486, 0.4166, 0.592, 0.9804", \
+            "0.5126, 0.5347, 0.6026, 0.7773, 1.166", \
+            "0.6509, 0.6732, 0.741, 0.9154, 1.304" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05674, 0.08035, 0.1642, 0.4019, 0.955", \
-            "0.05679, 0.08048, 0.1647, 0.402, 0.9552", \
-            "0.05709, 0.08046, 0.1643, 0.4021, 0.9552", \
-            "0.1024, 0.1269, 0.1959, 0.4148, 0.9588", \
-            "0.1423, 0.1726, 0.2429, 0.4365, 0.9669" \
+            "0.02983, 0.0516, 0.1408, 0.3872, 0.9431", \
+            "0.02983, 0.05168, 0.141, 0.3876, 0.9431", \
+            "0.03061, 0.05214, 0.1409, 0.3876, 0.9431", \
+            "0.03669, 0.0565, 0.1422, 0.3877, 0.943", \
+            "0.04442, 0.06291, 0.1446, 0.3882, 0.9431" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2576, 0.2933, 0.3773, 0.5411, 0.8768", \
-            "0.2918, 0.3276, 0.4115, 0.5745, 0.9094", \
-            "0.3935, 0.4294, 0.5137, 0.6783, 1.013", \
-            "0.6319, 0.6676, 0.7512, 0.9138, 1.246", \
-            "0.8098, 0.8463, 0.9312, 1.095, 1.433" \
+            "0.2109, 0.2329, 0.2937, 0.4414, 0.7728", \
+            "0.2452, 0.2672, 0.3282, 0.477, 0.807", \
+            "0.339, 0.361, 0.422, 0.5718, 0.902", \
+            "0.5205, 0.5425, 0.6037, 0.7529, 1.083", \
+            "0.6488, 0.6709, 0.7321, 0.8812, 1.211" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06912, 0.09205, 0.1629, 0.3468, 0.7798", \
-            "0.06923, 0.09215, 0.1632, 0.347, 0.7798", \
-            "0.06917, 0.09211, 0.1631, 0.3473, 0.7798", \
-            "0.1146, 0.1364, 0.1968, 0.367, 0.7875", \
-            "0.1578, 0.1839, 0.2438, 0.3949, 0.8021" \
+            "0.0301, 0.04872, 0.1187, 0.3136, 0.7564", \
+            "0.03011, 0.04882, 0.1189, 0.314, 0.7565", \
+            "0.03058, 0.04914, 0.1191, 0.3138, 0.7564", \
+            "0.03529, 0.05287, 0.1207, 0.3141, 0.7565", \
+            "0.04255, 0.05922, 0.1242, 0.3151, 0.7565" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008448, 0.01189, 0.01235, 0.01271, 0.01292", \
-            "0.01151, 0.01169, 0.01212, 0.01243, 0.0126", \
-            "0.01141, 0.01153, 0.01186, 0.0122, 0.01244", \
-            "0.01227, 0.01216, 0.01222, 0.01248, 0.01277", \
-            "0.01409, 0.01372, 0.01353, 0.01362, 0.01385" \
+            "0.003289, 0.003589, 0.004003, 0.004219, 0.004502", \
+            "0.003044, 0.003335, 0.003713, 0.003943, 0.004003", \
+            "0.003052, 0.003238, 0.003565, 0.003799, 0.003938", \
+            "0.004511, 0.004462, 0.00459, 0.004828, 0.005033", \
+            "0.007001, 0.006706, 0.006625, 0.00676, 0.006948" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008733, 0.01736, 0.01793, 0.01826, 0.01807", \
-            "0.01705, 0.01725, 0.0177, 0.01809, 0.01828", \
-            "0.01703, 0.01711, 0.01748, 0.01788, 0.01809", \
-            "0.01801, 0.01779, 0.01782, 0.01811, 0.01841", \
-            "0.01987, 0.01936, 0.01907, 0.01918, 0.01944" \
+            "0.01513, 0.01552, 0.01595, 0.01598, 0.01692", \
+            "0.01499, 0.01534, 0.01572, 0.01608, 0.01579", \
+            "0.01496, 0.01519, 0.01558, 0.01582, 0.01588", \
+            "0.01629, 0.01625, 0.01643, 0.01672, 0.01693", \
+            "0.01868, 0.01837, 0.0183, 0.01849, 0.01871" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.006971, 0.009134, 0.0096, 0.00996, 0.01017", \
-            "0.008732, 0.008932, 0.009381, 0.009708, 0.009865", \
-            "0.008608, 0.008736, 0.00907, 0.009419, 0.009656", \
-            "0.009452, 0.009345, 0.009412, 0.009671, 0.009957", \
-            "0.01128, 0.0109, 0.01071, 0.01081, 0.01103" \
+            "0.005272, 0.005582, 0.006011, 0.006212, 0.006353", \
+            "0.005067, 0.005359, 0.005755, 0.006022, 0.006077", \
+            "0.005087, 0.005278, 0.005608, 0.005846, 0.005981", \
+            "0.00656, 0.006514, 0.006645, 0.006883, 0.007088", \
+            "0.009055, 0.008762, 0.008682, 0.008817, 0.009007" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01067, 0.02032, 0.02075, 0.02098, 0.02137", \
-            "0.01984, 0.02004, 0.02051, 0.02085, 0.02088", \
-            "0.01982, 0.01989, 0.02026, 0.02064, 0.02088", \
-            "0.02077, 0.02056, 0.02059, 0.02088, 0.02119", \
-            "0.02262, 0.02213, 0.02184, 0.02195, 0.02221" \
+            "0.01308, 0.01347, 0.01391, 0.014, 0.01383", \
+            "0.01289, 0.01325, 0.01364, 0.01378, 0.01356", \
+            "0.01286, 0.01311, 0.01351, 0.01374, 0.01379", \
+            "0.01421, 0.01417, 0.01435, 0.01465, 0.01486", \
+            "0.01661, 0.01629, 0.01623, 0.01642, 0.01664" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.007252, 0.008533, 0.0091, 0.00946, 0.009556", \
-            "0.007386, 0.007667, 0.008167, 0.008384, 0.008485", \
-            "0.006938, 0.007091, 0.007477, 0.007864, 0.008085", \
-            "0.008606, 0.008438, 0.008529, 0.008814, 0.009092", \
-            "0.01196, 0.01144, 0.01125, 0.01138, 0.01162" \
+            "0.005404, 0.00575, 0.00615, 0.006325, 0.006376", \
+            "0.005163, 0.005456, 0.005857, 0.006136, 0.006193", \
+            "0.005094, 0.005389, 0.005784, 0.005816, 0.005863", \
+            "0.005874, 0.006149, 0.006543, 0.006651, 0.006723", \
+            "0.007329, 0.007579, 0.007965, 0.008161, 0.008248" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0178, 0.02342, 0.02406, 0.02446, 0.02488", \
-            "0.0223, 0.02262, 0.02311, 0.02344, 0.02308", \
-            "0.02203, 0.02218, 0.02259, 0.023, 0.02319", \
-            "0.02393, 0.02362, 0.02365, 0.02396, 0.02425", \
-            "0.0273, 0.02661, 0.02627, 0.02641, 0.02667" \
+            "0.02091, 0.02165, 0.02204, 0.02216, 0.02424", \
+            "0.02102, 0.02139, 0.02178, 0.02146, 0.02292", \
+            "0.02101, 0.02137, 0.0217, 0.02178, 0.02184", \
+            "0.02176, 0.02209, 0.02252, 0.02269, 0.02279", \
+            "0.02315, 0.02346, 0.02388, 0.02411, 0.02405" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02464, 0.02512, 0.02548, 0.02606, 0.02644", \
-            "0.0247, 0.02486, 0.02517, 0.02533, 0.02562", \
-            "0.02511, 0.02525, 0.0256, 0.02596, 0.02612", \
-            "0.02678, 0.02687, 0.02716, 0.02749, 0.02771", \
-            "0.02924, 0.02928, 0.02951, 0.02982, 0.03007" \
+            "0.0127, 0.01297, 0.01322, 0.0132, 0.01826", \
+            "0.01229, 0.01259, 0.01301, 0.01246, 0.01559", \
+            "0.01213, 0.01241, 0.01281, 0.01304, 0.01306", \
+            "0.01294, 0.01312, 0.01347, 0.01369, 0.01381", \
+            "0.01454, 0.01467, 0.01497, 0.01527, 0.01542" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01396, 0.01456, 0.01492, 0.01536, 0.01566", \
-            "0.01413, 0.0143, 0.01469, 0.01492, 0.01514", \
-            "0.01441, 0.01453, 0.01492, 0.01527, 0.01549", \
-            "0.01612, 0.01618, 0.0165, 0.01686, 0.01711", \
-            "0.01873, 0.01873, 0.01899, 0.01935, 0.01961" \
+            "0.01181, 0.01225, 0.01266, 0.01281, 0.01286", \
+            "0.01142, 0.0118, 0.01218, 0.01232, 0.01236", \
+            "0.01126, 0.01159, 0.01202, 0.01226, 0.01233", \
+            "0.01208, 0.01232, 0.01273, 0.013, 0.01311", \
+            "0.01373, 0.01389, 0.01427, 0.01457, 0.01471" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01595, 0.01683, 0.01729, 0.01776, 0.018", \
-            "0.01604, 0.01627, 0.01667, 0.01685, 0.01705", \
-            "0.01602, 0.01617, 0.01654, 0.01691, 0.0171", \
-            "0.01769, 0.01766, 0.01785, 0.01815, 0.0184", \
-            "0.0206, 0.02036, 0.02038, 0.0206, 0.02084" \
+            "0.009051, 0.009359, 0.009684, 0.009764, 0.01232", \
+            "0.008728, 0.009025, 0.009431, 0.0093, 0.01089", \
+            "0.008614, 0.008899, 0.009297, 0.00943, 0.009462", \
+            "0.009405, 0.009633, 0.01001, 0.01017, 0.01027", \
+            "0.01093, 0.01112, 0.01147, 0.01171, 0.01183" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01588, 0.01899, 0.01949, 0.01991, 0.02027", \
-            "0.01822, 0.01846, 0.0189, 0.01918, 0.01911", \
-            "0.01822, 0.01835, 0.01875, 0.01914, 0.01934", \
-            "0.02002, 0.0199, 0.02007, 0.02041, 0.02068", \
-            "0.02302, 0.02267, 0.02263, 0.02288, 0.02314" \
+            "0.01636, 0.01695, 0.01735, 0.01749, 0.01855", \
+            "0.01622, 0.0166, 0.01698, 0.01689, 0.01764", \
+            "0.01613, 0.01648, 0.01686, 0.01702, 0.01708", \
+            "0.01692, 0.0172, 0.01763, 0.01784, 0.01795", \
+            "0.01844, 0.01868, 0.01907, 0.01934, 0.01938" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005069;
-      rise_capacitance : 0.005069;
-      rise_capacitance_range (0.005069, 0.005069);
-      fall_capacitance : 0.005069;
-      fall_capacitance_range (0.005069, 0.005069);
+      capacitance : 0.006069;
+      rise_capacitance : 0.00607;
+      rise_capacitance_range (0.002323, 0.009816);
+      fall_capacitance : 0.006069;
+      fall_capacitance_range (0.002323, 0.009816);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001022");
+          values ("-0.0005598");
         }
         fall_power (scalar) {
-          values ("0.006193");
+          values ("0.0005596");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005147;
-      rise_capacitance : 0.005147;
-      rise_capacitance_range (0.005084, 0.00521);
-      fall_capacitance : 0.005147;
-      fall_capacitance_range (0.005084, 0.00521);
+      capacitance : 0.006357;
+      rise_capacitance : 0.006357;
+      rise_capacitance_range (0.002433, 0.01028);
+      fall_capacitance : 0.006357;
+      fall_capacitance_range (0.002434, 0.01028);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003512");
+          values ("-0.001501");
         }
         fall_power (scalar) {
-          values ("0.005496");
+          values ("0.001501");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01121;
-      rise_capacitance : 0.01121;
-      rise_capacitance_range (0.009514, 0.01291);
-      fall_capacitance : 0.01121;
-      fall_capacitance_range (0.009515, 0.01291);
+      capacitance : 0.006351;
+      rise_capacitance : 0.00635;
+      rise_capacitance_range (0.00529, 0.007407);
+      fall_capacitance : 0.006351;
+      fall_capacitance_range (0.00529, 0.007408);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001531");
+          values ("-0.0008869");
         }
         fall_power (scalar) {
-          values ("0.01149");
+          values ("0.007499");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_2) {
-    area : 23.5872;
-    cell_leakage_power : 283.4;
+    area : 19.9584;
+    cell_leakage_power : 212.5;
     leakage_power () {
-      value : 275.8;
+      value : 254.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 288.4;
+      value : 244.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 349.3;
+      value : 253.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 268.1;
+      value : 181.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 276.5;
+      value : 170.3;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 361;
+      value : 244.6;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 228.8;
+      value : 169.2;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 219.5;
+      value : 181.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1273, 0.1477, 0.1992, 0.3127, 0.5601", \
-            "0.1602, 0.1806, 0.2321, 0.346, 0.5947", \
-            "0.2454, 0.2666, 0.3188, 0.433, 0.6819", \
-            "0.4353, 0.4644, 0.529, 0.6483, 0.8973", \
-            "0.5806, 0.6162, 0.6959, 0.8254, 1.075" \
+            "0.08959, 0.1038, 0.1471, 0.2578, 0.5055", \
+            "0.1237, 0.1379, 0.1812, 0.2922, 0.5399", \
+            "0.2104, 0.227, 0.2711, 0.3819, 0.6301", \
+            "0.373, 0.4004, 0.4572, 0.5681, 0.8152", \
+            "0.4897, 0.5247, 0.599, 0.7177, 0.9639" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03505, 0.05046, 0.105, 0.2591, 0.617", \
-            "0.0351, 0.05062, 0.1052, 0.2592, 0.617", \
-            "0.03892, 0.05376, 0.1067, 0.2596, 0.6171", \
-            "0.06504, 0.0815, 0.1297, 0.2698, 0.62", \
-            "0.09285, 0.1117, 0.1612, 0.2878, 0.6257" \
+            "0.01916, 0.03321, 0.09089, 0.2503, 0.6099", \
+            "0.01935, 0.0334, 0.09102, 0.2504, 0.6099", \
+            "0.02774, 0.03967, 0.09285, 0.2507, 0.6101", \
+            "0.05717, 0.07146, 0.1127, 0.2559, 0.612", \
+            "0.08362, 0.1018, 0.1446, 0.2696, 0.6159" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1541, 0.1767, 0.2292, 0.3291, 0.529", \
-            "0.1865, 0.2089, 0.2615, 0.3616, 0.5627", \
-            "0.2731, 0.2959, 0.3488, 0.4497, 0.6512", \
-            "0.4599, 0.4889, 0.5533, 0.663, 0.8677", \
-            "0.5975, 0.6319, 0.7088, 0.8298, 1.039" \
+            "0.09564, 0.1094, 0.1466, 0.2355, 0.4335", \
+            "0.126, 0.1398, 0.177, 0.2658, 0.4628", \
+            "0.2084, 0.2241, 0.2633, 0.3528, 0.5505", \
+            "0.3565, 0.3811, 0.432, 0.5247, 0.7221", \
+            "0.455, 0.4865, 0.5523, 0.6546, 0.8524" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04339, 0.05775, 0.1013, 0.2123, 0.472", \
-            "0.04344, 0.05783, 0.1016, 0.2126, 0.4721", \
-            "0.04646, 0.06026, 0.1028, 0.2127, 0.4723", \
-            "0.07199, 0.08681, 0.1276, 0.23, 0.4799", \
-            "0.09981, 0.1158, 0.1575, 0.2526, 0.4911" \
+            "0.01906, 0.03041, 0.07251, 0.1895, 0.4565", \
+            "0.01913, 0.0305, 0.0726, 0.1898, 0.4567", \
+            "0.02651, 0.03677, 0.07599, 0.1904, 0.4564", \
+            "0.05461, 0.06603, 0.09779, 0.1999, 0.4606", \
+            "0.08065, 0.09499, 0.1281, 0.2174, 0.4666" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.123, 0.1431, 0.1942, 0.3076, 0.555", \
-            "0.1564, 0.1765, 0.2276, 0.3414, 0.5901", \
-            "0.2436, 0.2647, 0.3166, 0.4307, 0.6796", \
-            "0.4343, 0.4634, 0.528, 0.6472, 0.8962", \
-            "0.5795, 0.615, 0.6949, 0.8243, 1.074" \
+            "0.09476, 0.1089, 0.1523, 0.263, 0.5107", \
+            "0.1264, 0.1406, 0.1839, 0.2948, 0.5422", \
+            "0.2128, 0.2293, 0.2735, 0.3843, 0.6325", \
+            "0.3752, 0.4026, 0.4593, 0.5703, 0.8176", \
+            "0.4917, 0.5267, 0.601, 0.7197, 0.966" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03414, 0.04958, 0.1044, 0.2589, 0.617", \
-            "0.03423, 0.04966, 0.1048, 0.2592, 0.617", \
-            "0.03848, 0.05337, 0.1064, 0.2595, 0.617", \
-            "0.06522, 0.08162, 0.1297, 0.2697, 0.6201", \
-            "0.09319, 0.1119, 0.1613, 0.2878, 0.6257" \
+            "0.01912, 0.0332, 0.0909, 0.2502, 0.6098", \
+            "0.0193, 0.03335, 0.09096, 0.2505, 0.6099", \
+            "0.02753, 0.03946, 0.09295, 0.2506, 0.6101", \
+            "0.05702, 0.07131, 0.1126, 0.2561, 0.6124", \
+            "0.08352, 0.1017, 0.1445, 0.2697, 0.6161" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1586, 0.1812, 0.2338, 0.3337, 0.5337", \
-            "0.1904, 0.213, 0.2656, 0.3658, 0.5667", \
-            "0.2756, 0.2985, 0.3515, 0.4523, 0.6538", \
-            "0.4609, 0.4899, 0.5542, 0.6639, 0.8688", \
-            "0.598, 0.6324, 0.7092, 0.8301, 1.039" \
+            "0.09041, 0.1042, 0.1414, 0.2303, 0.4274", \
+            "0.124, 0.1377, 0.1749, 0.2638, 0.4609", \
+            "0.2074, 0.2232, 0.2625, 0.3522, 0.5499", \
+            "0.3563, 0.3809, 0.4319, 0.5248, 0.7224", \
+            "0.4553, 0.4867, 0.5526, 0.6549, 0.8529" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04346, 0.05784, 0.1014, 0.2122, 0.4719", \
-            "0.04348, 0.05799, 0.1017, 0.2125, 0.4722", \
-            "0.04642, 0.06027, 0.1028, 0.2129, 0.4723", \
-            "0.07164, 0.08655, 0.1275, 0.23, 0.4801", \
-            "0.09936, 0.1154, 0.1574, 0.2525, 0.4912" \
+            "0.01902, 0.03038, 0.07249, 0.1895, 0.4565", \
+            "0.01909, 0.03053, 0.07266, 0.1898, 0.4567", \
+            "0.0267, 0.03699, 0.07625, 0.1905, 0.4565", \
+            "0.05465, 0.06607, 0.09803, 0.2002, 0.4611", \
+            "0.08061, 0.09499, 0.1281, 0.2173, 0.467" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1022, 0.1224, 0.1738, 0.2873, 0.535", \
-            "0.1321, 0.1522, 0.2034, 0.3174, 0.5659", \
-            "0.2098, 0.2323, 0.2857, 0.4, 0.6487", \
-            "0.3584, 0.3906, 0.4607, 0.5802, 0.8285", \
-            "0.4685, 0.5061, 0.5928, 0.7254, 0.9729" \
+            "0.1255, 0.1397, 0.183, 0.2937, 0.5409", \
+            "0.1603, 0.1745, 0.218, 0.33, 0.579", \
+            "0.2283, 0.2425, 0.286, 0.3977, 0.6472", \
+            "0.3515, 0.3658, 0.4092, 0.5207, 0.7694", \
+            "0.4407, 0.4551, 0.4986, 0.6099, 0.8585" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03326, 0.0489, 0.1042, 0.2588, 0.6169", \
-            "0.03303, 0.04893, 0.1044, 0.2592, 0.6171", \
-            "0.04332, 0.05767, 0.1088, 0.26, 0.617", \
-            "0.07728, 0.09571, 0.1413, 0.2738, 0.6225", \
-            "0.1071, 0.1281, 0.1804, 0.2977, 0.6291" \
+            "0.01917, 0.03321, 0.0909, 0.2503, 0.6099", \
+            "0.01918, 0.03328, 0.09099, 0.2504, 0.61", \
+            "0.01915, 0.03325, 0.09094, 0.2505, 0.61", \
+            "0.01969, 0.03361, 0.09107, 0.2505, 0.6099", \
+            "0.0205, 0.03411, 0.09118, 0.2503, 0.6101" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1385, 0.1611, 0.2139, 0.3139, 0.5142", \
-            "0.164, 0.1864, 0.239, 0.3393, 0.5403", \
-            "0.2438, 0.2674, 0.3211, 0.4221, 0.6236", \
-            "0.402, 0.4338, 0.5025, 0.6127, 0.8173", \
-            "0.5196, 0.5566, 0.6399, 0.7635, 0.9704" \
+            "0.1352, 0.149, 0.1862, 0.275, 0.472", \
+            "0.1687, 0.1825, 0.2198, 0.3098, 0.5082", \
+            "0.2374, 0.2512, 0.2885, 0.3783, 0.5774", \
+            "0.3551, 0.3689, 0.4063, 0.4957, 0.6941", \
+            "0.4373, 0.4512, 0.4887, 0.5781, 0.7765" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0423, 0.05683, 0.1007, 0.2121, 0.472", \
-            "0.04196, 0.05662, 0.1009, 0.2124, 0.4722", \
-            "0.04962, 0.06308, 0.1042, 0.2134, 0.4724", \
-            "0.08717, 0.1024, 0.14, 0.2355, 0.4845", \
-            "0.1192, 0.1368, 0.1786, 0.2638, 0.4957" \
+            "0.01906, 0.03044, 0.07251, 0.1895, 0.4564", \
+            "0.01907, 0.03044, 0.07262, 0.1897, 0.4565", \
+            "0.01905, 0.03048, 0.07261, 0.1899, 0.4565", \
+            "0.01943, 0.03075, 0.07275, 0.1899, 0.4565", \
+            "0.01995, 0.0312, 0.07292, 0.1899, 0.4567" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1486, 0.1699, 0.2211, 0.3347, 0.5833", \
-            "0.1823, 0.2027, 0.2541, 0.3678, 0.6163", \
-            "0.267, 0.2872, 0.3387, 0.4529, 0.702", \
-            "0.4179, 0.4392, 0.4914, 0.6054, 0.8531", \
-            "0.5221, 0.5452, 0.5991, 0.7139, 0.9626" \
+            "0.1015, 0.1157, 0.1591, 0.2696, 0.5166", \
+            "0.1337, 0.1479, 0.1913, 0.3025, 0.5501", \
+            "0.1963, 0.2108, 0.2543, 0.3656, 0.6142", \
+            "0.3095, 0.3258, 0.3699, 0.481, 0.7292", \
+            "0.3899, 0.4085, 0.4541, 0.5649, 0.813" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03553, 0.05088, 0.1053, 0.2592, 0.617", \
-            "0.0355, 0.05094, 0.1055, 0.2593, 0.617", \
-            "0.03549, 0.05086, 0.1056, 0.2594, 0.6172", \
-            "0.03979, 0.05434, 0.1071, 0.259, 0.615", \
-            "0.04574, 0.05997, 0.1105, 0.2608, 0.6164" \
+            "0.01904, 0.03314, 0.09088, 0.2502, 0.6099", \
+            "0.01907, 0.03323, 0.09097, 0.2504, 0.6101", \
+            "0.02045, 0.0341, 0.09119, 0.2504, 0.6101", \
+            "0.02602, 0.03848, 0.09258, 0.2506, 0.61", \
+            "0.03213, 0.0442, 0.09506, 0.2513, 0.6101" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1616, 0.1841, 0.2366, 0.3367, 0.5365", \
-            "0.1953, 0.2178, 0.2703, 0.3705, 0.5714", \
-            "0.2793, 0.3016, 0.354, 0.4548, 0.6565", \
-            "0.4387, 0.4612, 0.5138, 0.6141, 0.814", \
-            "0.5557, 0.579, 0.6328, 0.7341, 0.9355" \
+            "0.0969, 0.1107, 0.1479, 0.2366, 0.4335", \
+            "0.1293, 0.1431, 0.1803, 0.2698, 0.4677", \
+            "0.1897, 0.2036, 0.2411, 0.3306, 0.5289", \
+            "0.3064, 0.3216, 0.3603, 0.4498, 0.6477", \
+            "0.3921, 0.4092, 0.4498, 0.5399, 0.7375" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04345, 0.05794, 0.1015, 0.2123, 0.4721", \
-            "0.04351, 0.05797, 0.1016, 0.2128, 0.4723", \
-            "0.04243, 0.05724, 0.1015, 0.2126, 0.472", \
-            "0.04467, 0.05893, 0.102, 0.2114, 0.4679", \
-            "0.04889, 0.06267, 0.1048, 0.2139, 0.4712" \
+            "0.019, 0.03037, 0.07248, 0.1895, 0.4564", \
+            "0.019, 0.03043, 0.07265, 0.1896, 0.4567", \
+            "0.01977, 0.03106, 0.0728, 0.1897, 0.4564", \
+            "0.02443, 0.03498, 0.07496, 0.1903, 0.4568", \
+            "0.03021, 0.04043, 0.07843, 0.1915, 0.4569" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1486, 0.1699, 0.2211, 0.3347, 0.5833", \
-            "0.1823, 0.2027, 0.2541, 0.3678, 0.6163", \
-            "0.267, 0.2872, 0.3387, 0.4529, 0.702", \
-            "0.4179, 0.4392, 0.4914, 0.6054, 0.8531", \
-            "0.5221, 0.5452, 0.5991, 0.7254, 0.9729" \
+            "0.1255, 0.1397, 0.183, 0.2937, 0.5409", \
+            "0.1603, 0.1745, 0.218, 0.33, 0.579", \
+            "0.2283, 0.2425, 0.286, 0.3977, 0.6472", \
+            "0.3515, 0.3658, 0.4092, 0.5207, 0.7694", \
+            "0.4407, 0.4551, 0.4986, 0.6099, 0.8585" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03553, 0.05088, 0.1053, 0.2592, 0.617", \
-            "0.0355, 0.05094, 0.1055, 0.2593, 0.6171", \
-            "0.04332, 0.05767, 0.1088, 0.26, 0.6172", \
-            "0.07728, 0.09571, 0.1413, 0.2738, 0.6225", \
-            "0.1071, 0.1281, 0.1804, 0.2977, 0.6291" \
+            "0.01917, 0.03321, 0.0909, 0.2503, 0.6099", \
+            "0.01918, 0.03328, 0.09099, 0.2504, 0.6101", \
+            "0.02045, 0.0341, 0.09119, 0.2505, 0.6101", \
+            "0.02602, 0.03848, 0.09258, 0.2506, 0.61", \
+            "0.03213, 0.0442, 0.09506, 0.2513, 0.6101" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1616, 0.1841, 0.2366, 0.3367, 0.5365", \
-            "0.1953, 0.2178, 0.2703, 0.3705, 0.5714", \
-            "0.2793, 0.3016, 0.354, 0.4548, 0.6565", \
-            "0.4387, 0.4612, 0.5138, 0.6141, 0.8173", \
-            "0.5557, 0.579, 0.6399, 0.7635, 0.9704" \
+            "0.1352, 0.149, 0.1862, 0.275, 0.472", \
+            "0.1687, 0.1825, 0.2198, 0.3098, 0.5082", \
+            "0.2374, 0.2512, 0.2885, 0.3783, 0.5774", \
+            "0.3551, 0.3689, 0.4063, 0.4957, 0.6941", \
+            "0.4373, 0.4512, 0.4887, 0.5781, 0.7765" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04345, 0.05794, 0.1015, 0.2123, 0.4721", \
-            "0.04351, 0.05797, 0.1016, 0.2128, 0.4723", \
-            "0.04962, 0.06308, 0.1042, 0.2134, 0.4724", \
-            "0.08717, 0.1024, 0.14, 0.2355, 0.4845", \
-            "0.1192, 0.1368, 0.1786, 0.2638, 0.4957" \
+            "0.01906, 0.03044, 0.07251, 0.1895, 0.4564", \
+            "0.01907, 0.03044, 0.07265, 0.1897, 0.4567", \
+            "0.01977, 0.03106, 0.0728, 0.1899, 0.4565", \
+            "0.02443, 0.03498, 0.07496, 0.1903, 0.4568", \
+            "0.03021, 0.04043, 0.07843, 0.1915, 0.4569" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01429, 0.01467, 0.01523, 0.01573, 0.01591", \
-            "0.01424, 0.01442, 0.01492, 0.01542, 0.01552", \
-            "0.01442, 0.01444, 0.01473, 0.01522, 0.01554", \
-            "0.01738, 0.01688, 0.01664, 0.01679, 0.0171", \
-            "0.02238, 0.02128, 0.02049, 0.02028, 0.02041" \
+            "0.004098, 0.004479, 0.005039, 0.00534, 0.005692", \
+            "0.00383, 0.004158, 0.00455, 0.004697, 0.005076", \
+            "0.004367, 0.004472, 0.004811, 0.005137, 0.005549", \
+            "0.008633, 0.008232, 0.00812, 0.008304, 0.008559", \
+            "0.01504, 0.01408, 0.0135, 0.01343, 0.01359" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01979, 0.02182, 0.02238, 0.02289, 0.02217", \
-            "0.02145, 0.02154, 0.02206, 0.02255, 0.02286", \
-            "0.02177, 0.02165, 0.02195, 0.02245, 0.02281", \
-            "0.02508, 0.02433, 0.02395, 0.02414, 0.02449", \
-            "0.03026, 0.02891, 0.02787, 0.02766, 0.02784" \
+            "0.01899, 0.01945, 0.01998, 0.02019, 0.02053", \
+            "0.01878, 0.01918, 0.01971, 0.01974, 0.01904", \
+            "0.01924, 0.0194, 0.01986, 0.02029, 0.02054", \
+            "0.02338, 0.02297, 0.02293, 0.02323, 0.02353", \
+            "0.02975, 0.02874, 0.0282, 0.02824, 0.02848" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01085, 0.01117, 0.01175, 0.01223, 0.01242", \
-            "0.01069, 0.01088, 0.01142, 0.01192, 0.01201", \
-            "0.01084, 0.01087, 0.01117, 0.01165, 0.01198", \
-            "0.01379, 0.01329, 0.01305, 0.01321, 0.01352", \
-            "0.01879, 0.01769, 0.0169, 0.01669, 0.01682" \
+            "0.006685, 0.007065, 0.007638, 0.007943, 0.008266", \
+            "0.006454, 0.006785, 0.007379, 0.00735, 0.007686", \
+            "0.006998, 0.007109, 0.007455, 0.007784, 0.008177", \
+            "0.01128, 0.01088, 0.01077, 0.01096, 0.01121", \
+            "0.01769, 0.01673, 0.01615, 0.01608, 0.01624" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02274, 0.02543, 0.026, 0.02649, 0.02645", \
-            "0.025, 0.0251, 0.02559, 0.0261, 0.02616", \
-            "0.02531, 0.02518, 0.02548, 0.026, 0.02635", \
-            "0.02858, 0.02785, 0.02748, 0.02767, 0.02801", \
-            "0.03376, 0.03243, 0.03139, 0.03118, 0.03137" \
+            "0.01633, 0.01678, 0.01736, 0.01754, 0.01757", \
+            "0.01608, 0.01649, 0.01701, 0.01704, 0.01727", \
+            "0.01655, 0.01672, 0.01716, 0.01758, 0.01786", \
+            "0.02072, 0.02029, 0.02027, 0.02056, 0.02086", \
+            "0.02708, 0.02608, 0.02553, 0.02558, 0.02581" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.009784, 0.01019, 0.0109, 0.01142, 0.01129", \
-            "0.008726, 0.009011, 0.009575, 0.01006, 0.01011", \
-            "0.008927, 0.008941, 0.009288, 0.009789, 0.01016", \
-            "0.01441, 0.01368, 0.01343, 0.01362, 0.01393", \
-            "0.0233, 0.02185, 0.02094, 0.02081, 0.021" \
+            "0.006598, 0.007002, 0.00751, 0.007791, 0.007786", \
+            "0.006284, 0.006665, 0.007212, 0.007791, 0.007545", \
+            "0.006504, 0.006866, 0.007391, 0.00761, 0.007879", \
+            "0.008907, 0.009231, 0.009755, 0.01021, 0.009855", \
+            "0.01283, 0.01312, 0.01362, 0.01383, 0.01457" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02748, 0.02905, 0.02976, 0.03009, 0.02967", \
-            "0.02774, 0.02795, 0.02855, 0.02897, 0.02912", \
-            "0.02829, 0.02817, 0.02852, 0.02905, 0.02936", \
-            "0.03433, 0.03327, 0.03283, 0.03306, 0.0334", \
-            "0.04339, 0.0417, 0.04039, 0.04024, 0.04046" \
+            "0.02681, 0.02719, 0.02784, 0.02791, 0.03035", \
+            "0.0265, 0.02695, 0.02757, 0.02767, 0.02723", \
+            "0.02679, 0.02724, 0.02781, 0.02808, 0.02842", \
+            "0.02925, 0.02964, 0.03021, 0.03044, 0.03047", \
+            "0.03316, 0.03354, 0.03411, 0.03447, 0.03459" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02903, 0.03133, 0.03168, 0.03203, 0.03168", \
-            "0.03098, 0.03114, 0.03153, 0.03188, 0.03242", \
-            "0.03194, 0.03207, 0.03247, 0.03294, 0.0332", \
-            "0.03635, 0.03636, 0.03664, 0.03706, 0.03736", \
-            "0.04278, 0.04268, 0.04285, 0.04323, 0.04359" \
+            "0.0158, 0.01614, 0.0167, 0.01693, 0.02129", \
+            "0.0153, 0.01566, 0.01619, 0.01631, 0.01413", \
+            "0.01551, 0.01581, 0.01632, 0.01664, 0.01713", \
+            "0.01829, 0.01845, 0.01886, 0.01927, 0.0197", \
+            "0.02273, 0.02279, 0.02312, 0.02351, 0.02367" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01526, 0.01804, 0.01846, 0.01904, 0.01916", \
-            "0.01775, 0.01784, 0.01832, 0.01879, 0.01891", \
-            "0.01852, 0.01856, 0.01901, 0.01952, 0.01981", \
-            "0.02287, 0.02281, 0.02316, 0.02363, 0.02395", \
-            "0.02941, 0.02922, 0.02942, 0.02985, 0.03021" \
+            "0.0146, 0.01514, 0.01571, 0.01586, 0.0159", \
+            "0.01409, 0.01456, 0.0152, 0.01509, 0.01502", \
+            "0.01425, 0.01464, 0.0152, 0.01556, 0.01577", \
+            "0.01697, 0.0172, 0.01771, 0.01811, 0.01826", \
+            "0.02142, 0.02152, 0.02194, 0.02237, 0.02256" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01941, 0.02076, 0.02129, 0.02172, 0.02148", \
-            "0.01985, 0.02007, 0.02055, 0.02097, 0.02127", \
-            "0.02043, 0.02051, 0.02088, 0.02137, 0.02168", \
-            "0.02538, 0.02502, 0.02503, 0.02534, 0.02565", \
-            "0.03304, 0.03227, 0.0319, 0.03202, 0.03229" \
+            "0.0112, 0.01157, 0.0121, 0.01236, 0.01454", \
+            "0.01079, 0.01116, 0.0117, 0.01205, 0.01084", \
+            "0.01101, 0.01134, 0.01185, 0.01213, 0.01251", \
+            "0.0136, 0.01384, 0.01431, 0.01474, 0.01478", \
+            "0.01778, 0.01795, 0.01837, 0.01867, 0.01912" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02137, 0.02354, 0.02411, 0.02457, 0.02441", \
-            "0.02274, 0.0229, 0.02343, 0.02388, 0.02402", \
-            "0.02341, 0.02337, 0.02376, 0.02428, 0.02458", \
-            "0.0286, 0.02804, 0.028, 0.02834, 0.02868", \
-            "0.0364, 0.03546, 0.03491, 0.03504, 0.03534" \
+            "0.0207, 0.02116, 0.02177, 0.02188, 0.02313", \
+            "0.02029, 0.02076, 0.02138, 0.02138, 0.02112", \
+            "0.02052, 0.02094, 0.0215, 0.02182, 0.02209", \
+            "0.02311, 0.02342, 0.02396, 0.02427, 0.02437", \
+            "0.02729, 0.02753, 0.02802, 0.02842, 0.02857" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005229;
-      rise_capacitance : 0.005229;
-      rise_capacitance_range (0.005229, 0.005229);
-      fall_capacitance : 0.005229;
-      fall_capacitance_range (0.005229, 0.00523);
+      capacitance : 0.006121;
+      rise_capacitance : 0.006121;
+      rise_capacitance_range (0.002245, 0.009997);
+      fall_capacitance : 0.00612;
+      fall_capacitance_range (0.002244, 0.009996);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.0006177");
         }
         fall_power (scalar) {
-          values ("0.007704");
+          values ("0.0006175");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005307;
-      rise_capacitance : 0.005307;
-      rise_capacitance_range (0.005244, 0.00537);
-      fall_capacitance : 0.005307;
-      fall_capacitance_range (0.005245, 0.00537);
+      capacitance : 0.006408;
+      rise_capacitance : 0.006408;
+      rise_capacitance_range (0.002355, 0.01046);
+      fall_capacitance : 0.006408;
+      fall_capacitance_range (0.002355, 0.01046);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006672");
+          values ("-0.001789");
         }
         fall_power (scalar) {
-          values ("0.006834");
+          values ("0.001789");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01146;
-      rise_capacitance : 0.01146;
-      rise_capacitance_range (0.009687, 0.01323);
-      fall_capacitance : 0.01146;
-      fall_capacitance_range (0.009688, 0.01323);
+      capacitance : 0.006595;
+      rise_capacitance : 0.006594;
+      rise_capacitance_range (0.005461, 0.007724);
+      fall_capacitance : 0.006595;
+      fall_capacitance_range (0.005462, 0.007724);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002239");
+          values ("-0.001305");
         }
         fall_power (scalar) {
-          values ("0.01422");
+          values ("0.009433");
         }
       }
     }

@@ -5,7 +5,7 @@
 * Function:     X = S ? A1 : A0   (transmission-gate style, drive 4)
 * Topology:     the inputs drive the transmission gates directly; the TG
 *               output n is buffered by two inverters (n -> nb -> X); sizes from
-*               bench/mux_sizing.py (one first-inverter finger, the x1 TG)
+*               bench/mux_sizing.py (two first-inverter fingers, the x1 TG)
 ************************************************************************
 .SUBCKT flintmux_mux2tg_4 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
@@ -18,9 +18,9 @@ MP1 n S A0 VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
 * transmission gate A1 -> n, on while S=1
 MN2 n S A1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MP2 n SB A1 VDD sg13_lv_pmos w=0.88u l=0.13u ng=1 m=1
-* inverter n -> nb
-MN3 nb n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP3 nb n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* inverter n -> nb, 2 fingers (0.64 / 0.88 each) around a shared nb drain
+MN3 nb n VSS VSS sg13_lv_nmos w=1.28u l=0.13u ng=2 m=1
+MP3 nb n VDD VDD sg13_lv_pmos w=1.76u l=0.13u ng=2 m=1
 * output inverter nb -> X, 4 fingers joined by a poly strap (0.74 / 1.12 each, the x1's)
 MN4 X nb VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
 MP4 X nb VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 30.8448;
-    cell_leakage_power : 659.6;
+    area : 23.5872;
+    cell_leakage_power : 581.6;
     leakage_power () {
-      value : 855.1;
+      value : 857.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 821.1;
+      value : 719.1;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 850.9;
+      value : 854.7;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 447.7;
+      value : 358.8;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 584.6;
+      value : 394.2;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 814.3;
+      value : 718.8;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 521.3;
+      value : 391.5;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 381.9;
+      value : 358.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1085, 0.1245, 0.1635, 0.2403, 0.3987", \
-            "0.1387, 0.1547, 0.1937, 0.2709, 0.4303", \
-            "0.2114, 0.2282, 0.2685, 0.346, 0.5055", \
-            "0.3666, 0.3872, 0.4376, 0.523, 0.6836", \
-            "0.4872, 0.5105, 0.5705, 0.6681, 0.8328" \
+            "0.07409, 0.08533, 0.1151, 0.1859, 0.343", \
+            "0.1069, 0.1182, 0.1479, 0.2188, 0.3753", \
+            "0.1792, 0.1932, 0.2256, 0.2965, 0.454", \
+            "0.3118, 0.3315, 0.3778, 0.4543, 0.6102", \
+            "0.4114, 0.4342, 0.4915, 0.5817, 0.7402" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03308, 0.04443, 0.08006, 0.1756, 0.4018", \
-            "0.03311, 0.04447, 0.08028, 0.176, 0.4018", \
-            "0.03848, 0.04948, 0.08363, 0.1772, 0.4024", \
-            "0.06572, 0.07674, 0.1105, 0.1943, 0.4086", \
-            "0.09531, 0.1063, 0.1425, 0.2202, 0.421" \
+            "0.01752, 0.02677, 0.06207, 0.1628, 0.3931", \
+            "0.01786, 0.0271, 0.06221, 0.1629, 0.3935", \
+            "0.02838, 0.03715, 0.06757, 0.164, 0.3933", \
+            "0.05783, 0.06838, 0.09748, 0.1773, 0.3975", \
+            "0.0849, 0.09624, 0.1305, 0.203, 0.4082" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1297, 0.1467, 0.1873, 0.2602, 0.3975", \
-            "0.1596, 0.1765, 0.2171, 0.2903, 0.4281", \
-            "0.2329, 0.2503, 0.2917, 0.3655, 0.5038", \
-            "0.3824, 0.4027, 0.4524, 0.5351, 0.6778", \
-            "0.4934, 0.5161, 0.5737, 0.6672, 0.8165" \
+            "0.0806, 0.09183, 0.1197, 0.1805, 0.3124", \
+            "0.1101, 0.1213, 0.1491, 0.21, 0.3419", \
+            "0.1786, 0.192, 0.2226, 0.2843, 0.4166", \
+            "0.295, 0.3133, 0.3558, 0.4248, 0.557", \
+            "0.3724, 0.3936, 0.4458, 0.5273, 0.6641" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04123, 0.0517, 0.08304, 0.1586, 0.3333", \
-            "0.04126, 0.05174, 0.08327, 0.1588, 0.3336", \
-            "0.046, 0.05603, 0.08626, 0.1603, 0.3341", \
-            "0.07305, 0.08271, 0.1126, 0.181, 0.3457", \
-            "0.1023, 0.1116, 0.1425, 0.2078, 0.3627" \
+            "0.01842, 0.02664, 0.055, 0.1335, 0.3156", \
+            "0.01852, 0.02683, 0.05517, 0.1337, 0.3157", \
+            "0.02868, 0.0363, 0.06139, 0.136, 0.3161", \
+            "0.0581, 0.06658, 0.09058, 0.1529, 0.3227", \
+            "0.08496, 0.09416, 0.1215, 0.1792, 0.3369" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1058, 0.1217, 0.1604, 0.237, 0.3954", \
-            "0.1365, 0.1524, 0.1912, 0.2682, 0.4274", \
-            "0.2104, 0.2271, 0.2673, 0.3448, 0.5042", \
-            "0.3659, 0.3866, 0.4369, 0.5223, 0.6829", \
-            "0.4865, 0.5098, 0.5698, 0.6674, 0.8321" \
+            "0.07732, 0.08855, 0.1183, 0.1892, 0.3464", \
+            "0.1085, 0.1198, 0.1494, 0.2204, 0.377", \
+            "0.1806, 0.1946, 0.227, 0.2979, 0.4554", \
+            "0.3129, 0.3327, 0.3789, 0.4554, 0.6114", \
+            "0.4124, 0.4352, 0.4925, 0.5827, 0.7413" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03262, 0.04393, 0.07962, 0.1755, 0.4017", \
-            "0.0327, 0.04402, 0.07994, 0.1758, 0.4019", \
-            "0.03835, 0.0493, 0.08354, 0.177, 0.4023", \
-            "0.06584, 0.07681, 0.1105, 0.1943, 0.4087", \
-            "0.09545, 0.1064, 0.1426, 0.2202, 0.421" \
+            "0.0175, 0.02677, 0.06206, 0.1628, 0.3931", \
+            "0.01781, 0.02708, 0.06224, 0.1628, 0.3935", \
+            "0.02826, 0.03701, 0.06749, 0.1641, 0.3933", \
+            "0.05777, 0.06831, 0.09743, 0.1774, 0.3976", \
+            "0.08491, 0.0962, 0.1304, 0.203, 0.4083" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1328, 0.1499, 0.1906, 0.2636, 0.4008", \
-            "0.1623, 0.1793, 0.2199, 0.2932, 0.4311", \
-            "0.2344, 0.2518, 0.2934, 0.3672, 0.5055", \
-            "0.3829, 0.4032, 0.4529, 0.5357, 0.6784", \
-            "0.4937, 0.5164, 0.5739, 0.6674, 0.8167" \
+            "0.07804, 0.08928, 0.1171, 0.1779, 0.3095", \
+            "0.1094, 0.1206, 0.1484, 0.2093, 0.3413", \
+            "0.1785, 0.1919, 0.2225, 0.2844, 0.4167", \
+            "0.2953, 0.3136, 0.3561, 0.4251, 0.5575", \
+            "0.3729, 0.394, 0.4462, 0.5277, 0.6646" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04135, 0.05183, 0.08319, 0.1586, 0.3334", \
-            "0.04137, 0.05193, 0.0834, 0.1589, 0.3338", \
-            "0.04602, 0.05612, 0.08626, 0.1604, 0.3342", \
-            "0.07293, 0.0826, 0.1125, 0.181, 0.3458", \
-            "0.1021, 0.1116, 0.1424, 0.2078, 0.3627" \
+            "0.01839, 0.02664, 0.05499, 0.1335, 0.3156", \
+            "0.01851, 0.02684, 0.05512, 0.1337, 0.3157", \
+            "0.02878, 0.0364, 0.06148, 0.1361, 0.3161", \
+            "0.05812, 0.0666, 0.09065, 0.1529, 0.3229", \
+            "0.085, 0.09418, 0.1215, 0.179, 0.3372" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09501, 0.111, 0.1498, 0.2266, 0.3853", \
-            "0.1237, 0.1397, 0.1785, 0.2555, 0.4149", \
-            "0.1937, 0.2114, 0.2529, 0.3307, 0.4901", \
-            "0.3279, 0.351, 0.4074, 0.4959, 0.6556", \
-            "0.4323, 0.4582, 0.5257, 0.631, 0.7958" \
+            "0.09842, 0.1096, 0.1394, 0.2102, 0.3676", \
+            "0.1287, 0.14, 0.1699, 0.2413, 0.3994", \
+            "0.1745, 0.1858, 0.2156, 0.287, 0.447", \
+            "0.2558, 0.2671, 0.297, 0.3683, 0.5274", \
+            "0.3142, 0.3257, 0.3556, 0.4268, 0.5855" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03253, 0.04382, 0.07955, 0.1754, 0.4018", \
-            "0.03255, 0.04384, 0.07962, 0.1757, 0.4021", \
-            "0.0445, 0.05478, 0.08698, 0.1782, 0.4021", \
-            "0.08115, 0.09328, 0.1267, 0.2021, 0.4112", \
-            "0.1133, 0.127, 0.1663, 0.2381, 0.428" \
+            "0.01755, 0.02677, 0.06206, 0.1628, 0.3931", \
+            "0.01749, 0.02679, 0.06212, 0.163, 0.3933", \
+            "0.01751, 0.02679, 0.06217, 0.163, 0.3933", \
+            "0.01802, 0.02727, 0.06233, 0.163, 0.3934", \
+            "0.01864, 0.02779, 0.0626, 0.163, 0.3936" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.124, 0.1411, 0.1818, 0.2549, 0.3925", \
-            "0.1503, 0.1673, 0.2079, 0.2812, 0.4192", \
-            "0.2216, 0.2393, 0.2815, 0.3555, 0.4939", \
-            "0.3607, 0.383, 0.4376, 0.5229, 0.665", \
-            "0.4697, 0.4948, 0.5592, 0.6594, 0.8087" \
+            "0.1062, 0.1174, 0.1453, 0.2061, 0.3382", \
+            "0.1359, 0.1472, 0.1751, 0.2361, 0.3681", \
+            "0.1803, 0.1915, 0.2194, 0.2806, 0.4146", \
+            "0.2546, 0.2658, 0.2938, 0.355, 0.4886", \
+            "0.3054, 0.3167, 0.3448, 0.4059, 0.5392" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04113, 0.05159, 0.08289, 0.1585, 0.3334", \
-            "0.04111, 0.05156, 0.0831, 0.159, 0.3336", \
-            "0.05078, 0.06006, 0.08881, 0.1611, 0.3343", \
-            "0.08962, 0.09976, 0.1283, 0.1896, 0.349", \
-            "0.123, 0.1344, 0.1667, 0.2254, 0.3697" \
+            "0.01841, 0.02664, 0.05499, 0.1335, 0.3156", \
+            "0.0184, 0.02672, 0.0551, 0.1337, 0.3157", \
+            "0.0184, 0.02672, 0.05513, 0.1336, 0.3157", \
+            "0.01871, 0.02697, 0.0552, 0.1338, 0.316", \
+            "0.01908, 0.02735, 0.05551, 0.1339, 0.3157" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1167, 0.1333, 0.1722, 0.249, 0.4079", \
-            "0.149, 0.1651, 0.204, 0.2811, 0.4409", \
-            "0.2106, 0.2265, 0.2651, 0.3419, 0.5019", \
-            "0.3081, 0.3244, 0.3638, 0.441, 0.6003", \
-            "0.3762, 0.3932, 0.4339, 0.5119, 0.6727" \
+            "0.08206, 0.0933, 0.123, 0.1938, 0.3511", \
+            "0.1094, 0.1206, 0.1504, 0.2217, 0.3795", \
+            "0.1512, 0.1627, 0.1927, 0.2638, 0.4227", \
+            "0.2279, 0.2406, 0.2716, 0.3426, 0.5008", \
+            "0.2826, 0.2967, 0.3296, 0.4007, 0.5584" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0332, 0.04456, 0.08017, 0.1757, 0.4018", \
-            "0.03319, 0.04464, 0.08025, 0.176, 0.4021", \
-            "0.03329, 0.04454, 0.07984, 0.1755, 0.4021", \
-            "0.03633, 0.0473, 0.08205, 0.1762, 0.4011", \
-            "0.04119, 0.05194, 0.08555, 0.1786, 0.4042" \
+            "0.01748, 0.02674, 0.06206, 0.1628, 0.3932", \
+            "0.0175, 0.02686, 0.06219, 0.1629, 0.3935", \
+            "0.01863, 0.02777, 0.06258, 0.1631, 0.3932", \
+            "0.023, 0.03182, 0.06454, 0.1634, 0.3934", \
+            "0.02805, 0.03706, 0.06786, 0.1644, 0.3937" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1322, 0.1491, 0.1897, 0.2627, 0.4003", \
-            "0.1643, 0.1813, 0.2219, 0.2953, 0.4337", \
-            "0.2297, 0.2462, 0.2861, 0.3593, 0.4978", \
-            "0.3377, 0.3545, 0.3951, 0.4684, 0.6064", \
-            "0.4197, 0.4367, 0.478, 0.552, 0.6916" \
+            "0.08278, 0.09403, 0.1219, 0.1827, 0.3147", \
+            "0.1094, 0.1207, 0.1486, 0.2099, 0.3421", \
+            "0.1512, 0.1626, 0.1906, 0.2517, 0.3852", \
+            "0.2333, 0.2454, 0.2743, 0.3357, 0.4686", \
+            "0.2948, 0.3081, 0.3388, 0.4008, 0.5333" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04135, 0.05187, 0.08322, 0.1587, 0.3334", \
-            "0.0414, 0.05188, 0.08338, 0.1591, 0.3338", \
-            "0.04072, 0.05098, 0.0823, 0.1585, 0.3334", \
-            "0.04267, 0.05298, 0.0841, 0.1591, 0.3323", \
-            "0.04617, 0.0561, 0.08661, 0.1611, 0.3361" \
+            "0.01841, 0.02662, 0.05499, 0.1335, 0.3155", \
+            "0.01841, 0.02672, 0.05508, 0.1337, 0.3157", \
+            "0.01895, 0.02718, 0.05538, 0.1338, 0.3157", \
+            "0.02274, 0.0306, 0.05744, 0.1345, 0.3158", \
+            "0.02786, 0.03569, 0.06121, 0.136, 0.3163" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1167, 0.1333, 0.1722, 0.249, 0.4079", \
-            "0.149, 0.1651, 0.204, 0.2811, 0.4409", \
-            "0.2106, 0.2265, 0.2651, 0.3419, 0.5019", \
-            "0.3279, 0.351, 0.4074, 0.4959, 0.6556", \
-            "0.4323, 0.4582, 0.5257, 0.631, 0.7958" \
+            "0.09842, 0.1096, 0.1394, 0.2102, 0.3676", \
+            "0.1287, 0.14, 0.1699, 0.2413, 0.3994", \
+            "0.1745, 0.1858, 0.2156, 0.287, 0.447", \
+            "0.2558, 0.2671, 0.297, 0.3683, 0.5274", \
+            "0.3142, 0.3257, 0.3556, 0.4268, 0.5855" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0332, 0.04456, 0.08017, 0.1757, 0.4018", \
-            "0.03319, 0.04464, 0.08025, 0.176, 0.4021", \
-            "0.0445, 0.05478, 0.08698, 0.1782, 0.4021", \
-            "0.08115, 0.09328, 0.1267, 0.2021, 0.4112", \
-            "0.1133, 0.127, 0.1663, 0.2381, 0.428" \
+            "0.01755, 0.02677, 0.06206, 0.1628, 0.3932", \
+            "0.0175, 0.02686, 0.06219, 0.163, 0.3935", \
+            "0.01863, 0.02777, 0.06258, 0.1631, 0.3933", \
+            "0.023, 0.03182, 0.06454, 0.1634, 0.3934", \
+            "0.02805, 0.03706, 0.06786, 0.1644, 0.3937" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1322, 0.1491, 0.1897, 0.2627, 0.4003", \
-            "0.1643, 0.1813, 0.2219, 0.2953, 0.4337", \
-            "0.2297, 0.2462, 0.2861, 0.3593, 0.4978", \
-            "0.3607, 0.383, 0.4376, 0.5229, 0.665", \
-            "0.4697, 0.4948, 0.5592, 0.6594, 0.8087" \
+            "0.1062, 0.1174, 0.1453, 0.2061, 0.3382", \
+            "0.1359, 0.1472, 0.1751, 0.2361, 0.3681", \
+            "0.1803, 0.1915, 0.2194, 0.2806, 0.4146", \
+            "0.2546, 0.2658, 0.2938, 0.355, 0.4886", \
+            "0.3054, 0.3167, 0.3448, 0.4059, 0.5392" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04135, 0.05187, 0.08322, 0.1587, 0.3334", \
-            "0.0414, 0.05188, 0.08338, 0.1591, 0.3338", \
-            "0.05078, 0.06006, 0.08881, 0.1611, 0.3343", \
-            "0.08962, 0.09976, 0.1283, 0.1896, 0.349", \
-            "0.123, 0.1344, 0.1667, 0.2254, 0.3697" \
+            "0.01841, 0.02664, 0.05499, 0.1335, 0.3156", \
+            "0.01841, 0.02672, 0.0551, 0.1337, 0.3157", \
+            "0.01895, 0.02718, 0.05538, 0.1338, 0.3157", \
+            "0.02274, 0.0306, 0.05744, 0.1345, 0.316", \
+            "0.02786, 0.03569, 0.06121, 0.136, 0.3163" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03171, 0.03085, 0.03107, 0.03189, 0.03251", \
-            "0.03205, 0.03075, 0.03069, 0.03164, 0.03196", \
-            "0.03491, 0.03277, 0.03182, 0.03217, 0.03297", \
-            "0.05167, 0.04648, 0.04175, 0.03988, 0.03952", \
-            "0.07419, 0.06691, 0.05784, 0.05344, 0.05158" \
+            "0.01667, 0.01707, 0.0183, 0.01918, 0.0196", \
+            "0.01663, 0.0168, 0.01754, 0.01846, 0.019", \
+            "0.02052, 0.01937, 0.01915, 0.01973, 0.02081", \
+            "0.0398, 0.03516, 0.03145, 0.03019, 0.03016", \
+            "0.06456, 0.05785, 0.05017, 0.04678, 0.04553" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03995, 0.04034, 0.03969, 0.0404, 0.04072", \
-            "0.04275, 0.04015, 0.03943, 0.0402, 0.04039", \
-            "0.04584, 0.04247, 0.04054, 0.04085, 0.04139", \
-            "0.06325, 0.05735, 0.05091, 0.04884, 0.04858", \
-            "0.08578, 0.07827, 0.06728, 0.06238, 0.06074" \
+            "0.03453, 0.03497, 0.03635, 0.03716, 0.03591", \
+            "0.03452, 0.03474, 0.03592, 0.03666, 0.03657", \
+            "0.03857, 0.03717, 0.03717, 0.03798, 0.03886", \
+            "0.05809, 0.05316, 0.04913, 0.04826, 0.04846", \
+            "0.08279, 0.07604, 0.06769, 0.06462, 0.06386" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0273, 0.02638, 0.02669, 0.02756, 0.02818", \
-            "0.02749, 0.02624, 0.02648, 0.02726, 0.02762", \
-            "0.0304, 0.02827, 0.02735, 0.02772, 0.02856", \
-            "0.0472, 0.042, 0.03726, 0.0354, 0.03505", \
-            "0.06972, 0.06243, 0.05335, 0.04895, 0.0471" \
+            "0.02001, 0.02045, 0.02179, 0.02261, 0.023", \
+            "0.01995, 0.02019, 0.0212, 0.02186, 0.02235", \
+            "0.02385, 0.02271, 0.02251, 0.0231, 0.02419", \
+            "0.04314, 0.03851, 0.0348, 0.03355, 0.03352", \
+            "0.06791, 0.0612, 0.05353, 0.05014, 0.04888" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0439, 0.04485, 0.04412, 0.04489, 0.0454", \
-            "0.04721, 0.04463, 0.04387, 0.04462, 0.04483", \
-            "0.05025, 0.0469, 0.04496, 0.04526, 0.04579", \
-            "0.06761, 0.06173, 0.05529, 0.05324, 0.05298", \
-            "0.09015, 0.08264, 0.07167, 0.06678, 0.06514" \
+            "0.03125, 0.03159, 0.03305, 0.0337, 0.03399", \
+            "0.03116, 0.03137, 0.03252, 0.03332, 0.03326", \
+            "0.03522, 0.03381, 0.0338, 0.03461, 0.03549", \
+            "0.05474, 0.0498, 0.04577, 0.0449, 0.0451", \
+            "0.07944, 0.07269, 0.06433, 0.06126, 0.0605" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02575, 0.02489, 0.02547, 0.0263, 0.02687", \
-            "0.02497, 0.02383, 0.02407, 0.02509, 0.02541", \
-            "0.03035, 0.02756, 0.02621, 0.02648, 0.02708", \
-            "0.0568, 0.05062, 0.04403, 0.04179, 0.04132", \
-            "0.09107, 0.08345, 0.07174, 0.06647, 0.06448" \
+            "0.01958, 0.01995, 0.02115, 0.02197, 0.02266", \
+            "0.01938, 0.01971, 0.021, 0.02204, 0.02211", \
+            "0.02082, 0.02121, 0.02242, 0.02344, 0.02412", \
+            "0.02937, 0.02965, 0.03073, 0.03165, 0.03111", \
+            "0.04191, 0.04207, 0.04306, 0.04401, 0.04386" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04894, 0.04887, 0.04843, 0.04932, 0.05016", \
-            "0.05049, 0.04795, 0.04736, 0.04828, 0.04844", \
-            "0.05607, 0.05228, 0.04995, 0.05012, 0.05052", \
-            "0.0839, 0.07725, 0.06863, 0.06597, 0.06557", \
-            "0.1183, 0.1105, 0.09685, 0.0906, 0.08874" \
+            "0.04424, 0.04463, 0.04584, 0.04671, 0.0457", \
+            "0.04424, 0.0447, 0.04575, 0.04679, 0.04758", \
+            "0.04587, 0.04627, 0.0476, 0.04864, 0.04845", \
+            "0.05459, 0.05487, 0.05614, 0.0571, 0.0574", \
+            "0.06719, 0.06736, 0.06854, 0.06946, 0.06981" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04958, 0.05099, 0.05098, 0.05163, 0.05185", \
-            "0.05265, 0.05134, 0.05147, 0.05211, 0.05279", \
-            "0.0559, 0.05445, 0.05435, 0.05501, 0.05578", \
-            "0.07034, 0.06846, 0.06778, 0.06821, 0.06882", \
-            "0.09161, 0.08906, 0.08755, 0.08746, 0.08817" \
+            "0.03089, 0.03064, 0.03238, 0.03327, 0.03501", \
+            "0.03074, 0.03109, 0.03258, 0.03288, 0.03361", \
+            "0.03257, 0.03274, 0.03371, 0.03464, 0.03465", \
+            "0.04276, 0.0423, 0.04276, 0.04364, 0.04404", \
+            "0.05736, 0.0563, 0.0562, 0.05688, 0.05735" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.034, 0.03474, 0.03379, 0.03449, 0.03534", \
-            "0.03755, 0.03497, 0.03422, 0.03493, 0.03519", \
-            "0.04036, 0.03767, 0.0368, 0.03747, 0.03808", \
-            "0.05417, 0.05118, 0.04982, 0.05028, 0.05093", \
-            "0.07475, 0.07131, 0.06915, 0.06904, 0.06971" \
+            "0.02894, 0.02934, 0.03078, 0.03147, 0.03184", \
+            "0.02855, 0.02893, 0.03009, 0.03092, 0.03049", \
+            "0.03022, 0.03041, 0.03162, 0.03256, 0.03278", \
+            "0.0403, 0.03981, 0.04051, 0.0415, 0.04183", \
+            "0.05502, 0.05377, 0.05389, 0.05475, 0.05529" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03767, 0.03794, 0.03823, 0.03896, 0.03936", \
-            "0.03881, 0.03759, 0.03777, 0.0386, 0.0391", \
-            "0.04313, 0.04101, 0.04028, 0.04075, 0.04143", \
-            "0.06357, 0.05954, 0.0559, 0.055, 0.05507", \
-            "0.09134, 0.08625, 0.07964, 0.07696, 0.07633" \
+            "0.02524, 0.0253, 0.02676, 0.02762, 0.02883", \
+            "0.02506, 0.0254, 0.02679, 0.02746, 0.02786", \
+            "0.0267, 0.02698, 0.02806, 0.02904, 0.02939", \
+            "0.03606, 0.03598, 0.03675, 0.03764, 0.03758", \
+            "0.04963, 0.04918, 0.04963, 0.05045, 0.0506" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04147, 0.04181, 0.04111, 0.0419, 0.04275", \
-            "0.04402, 0.04146, 0.04079, 0.0416, 0.04181", \
-            "0.04822, 0.04497, 0.04337, 0.0438, 0.0443", \
-            "0.06904, 0.06421, 0.05923, 0.05812, 0.05825", \
-            "0.09652, 0.09092, 0.083, 0.07982, 0.07923" \
+            "0.03659, 0.03699, 0.03831, 0.03909, 0.03877", \
+            "0.0364, 0.03681, 0.03792, 0.03886, 0.03903", \
+            "0.03804, 0.03834, 0.03961, 0.0406, 0.04061", \
+            "0.04745, 0.04734, 0.04832, 0.0493, 0.04961", \
+            "0.0611, 0.06056, 0.06121, 0.0621, 0.06255" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005401;
-      rise_capacitance : 0.005401;
-      rise_capacitance_range (0.0054, 0.005401);
-      fall_capacitance : 0.005401;
-      fall_capacitance_range (0.005401, 0.005401);
+      capacitance : 0.006218;
+      rise_capacitance : 0.006218;
+      rise_capacitance_range (0.002189, 0.01025);
+      fall_capacitance : 0.006218;
+      fall_capacitance_range (0.002189, 0.01025);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001839");
+          values ("-0.0006807");
         }
         fall_power (scalar) {
-          values ("0.009747");
+          values ("0.0006806");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005479;
-      rise_capacitance : 0.005478;
-      rise_capacitance_range (0.005415, 0.005541);
-      fall_capacitance : 0.005479;
-      fall_capacitance_range (0.005416, 0.005541);
+      capacitance : 0.006504;
+      rise_capacitance : 0.006504;
+      rise_capacitance_range (0.002297, 0.01071);
+      fall_capacitance : 0.006504;
+      fall_capacitance_range (0.002297, 0.01071);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008116");
+          values ("-0.002107");
         }
         fall_power (scalar) {
-          values ("0.008687");
+          values ("0.002107");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01172;
-      rise_capacitance : 0.01172;
-      rise_capacitance_range (0.009874, 0.01357);
-      fall_capacitance : 0.01172;
-      fall_capacitance_range (0.009874, 0.01357);
+      capacitance : 0.006854;
+      rise_capacitance : 0.006854;
+      rise_capacitance_range (0.005643, 0.008061);
+      fall_capacitance : 0.006855;
+      fall_capacitance_range (0.005644, 0.008062);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002893");
+          values ("-0.0016");
         }
         fall_power (scalar) {
-          values ("0.01762");
+          values ("0.01195");
         }
       }
     }

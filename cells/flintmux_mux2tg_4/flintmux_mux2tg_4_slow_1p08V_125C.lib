@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 30.8448;
-    cell_leakage_power : 2340;
+    area : 23.5872;
+    cell_leakage_power : 1949;
     leakage_power () {
-      value : 2235;
+      value : 2527;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2505;
+      value : 2785;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2987;
+      value : 2431;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 2077;
+      value : 1469;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1810;
+      value : 1207;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 3257;
+      value : 2690;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1792;
+      value : 1112;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 2058;
+      value : 1374;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2603, 0.299, 0.3896, 0.5732, 0.965", \
-            "0.2946, 0.3335, 0.4241, 0.6081, 0.9992", \
-            "0.395, 0.4339, 0.5247, 0.7096, 1.101", \
-            "0.7012, 0.747, 0.8474, 1.036, 1.426", \
-            "0.9626, 1.018, 1.137, 1.337, 1.728" \
+            "0.1737, 0.1997, 0.2703, 0.4442, 0.8335", \
+            "0.2071, 0.233, 0.3037, 0.477, 0.8655", \
+            "0.3174, 0.3434, 0.414, 0.5882, 0.977", \
+            "0.6083, 0.6483, 0.7316, 0.9053, 1.292", \
+            "0.8323, 0.8847, 0.9904, 1.17, 1.554" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07777, 0.103, 0.1859, 0.4179, 0.9668", \
-            "0.07793, 0.103, 0.1863, 0.4181, 0.9668", \
-            "0.07801, 0.1032, 0.1863, 0.418, 0.9668", \
-            "0.1067, 0.1305, 0.2066, 0.4264, 0.9679", \
-            "0.1499, 0.1752, 0.2476, 0.4498, 0.9765" \
+            "0.04005, 0.06142, 0.1472, 0.3917, 0.9474", \
+            "0.04012, 0.06162, 0.1475, 0.3919, 0.9473", \
+            "0.04194, 0.06265, 0.1477, 0.3919, 0.9473", \
+            "0.0847, 0.1038, 0.1703, 0.3975, 0.9484", \
+            "0.1285, 0.1518, 0.2124, 0.4137, 0.9537" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3159, 0.3598, 0.4575, 0.634, 0.9763", \
-            "0.3508, 0.394, 0.4916, 0.6683, 1.01", \
-            "0.4505, 0.4938, 0.5917, 0.7694, 1.111", \
-            "0.7571, 0.8048, 0.91, 1.093, 1.435", \
-            "1.013, 1.068, 1.188, 1.384, 1.733" \
+            "0.1893, 0.2162, 0.2834, 0.4341, 0.7662", \
+            "0.2174, 0.2441, 0.3111, 0.4606, 0.7915", \
+            "0.3226, 0.3493, 0.4164, 0.5675, 0.8985", \
+            "0.6063, 0.6437, 0.723, 0.8772, 1.207", \
+            "0.8166, 0.8645, 0.9621, 1.124, 1.453" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1, 0.125, 0.1982, 0.3805, 0.8062", \
-            "0.1001, 0.1251, 0.1987, 0.3809, 0.8061", \
-            "0.1001, 0.1252, 0.1987, 0.381, 0.8062", \
-            "0.1248, 0.1486, 0.2174, 0.3909, 0.8088", \
-            "0.1658, 0.19, 0.257, 0.4211, 0.8251" \
+            "0.04331, 0.0628, 0.1315, 0.323, 0.7647", \
+            "0.04335, 0.06291, 0.1317, 0.323, 0.7646", \
+            "0.0442, 0.06355, 0.132, 0.3231, 0.7646", \
+            "0.08505, 0.102, 0.1578, 0.3335, 0.7671", \
+            "0.1286, 0.1479, 0.1988, 0.3551, 0.7759" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2538, 0.292, 0.3819, 0.5652, 0.957", \
-            "0.2882, 0.3267, 0.4166, 0.6003, 0.9914", \
-            "0.3903, 0.4287, 0.5189, 0.7034, 1.095", \
-            "0.6995, 0.7451, 0.8451, 1.034, 1.424", \
-            "0.9612, 1.016, 1.135, 1.335, 1.727" \
+            "0.1831, 0.2091, 0.2798, 0.4537, 0.843", \
+            "0.2123, 0.2383, 0.3089, 0.4822, 0.8708", \
+            "0.3207, 0.3467, 0.4174, 0.5916, 0.9804", \
+            "0.6116, 0.6515, 0.7347, 0.9086, 1.296", \
+            "0.8356, 0.8879, 0.9935, 1.173, 1.558" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07648, 0.1015, 0.1848, 0.4175, 0.9667", \
-            "0.07673, 0.1018, 0.1851, 0.4179, 0.9668", \
-            "0.07678, 0.1019, 0.1853, 0.4178, 0.9668", \
-            "0.1065, 0.1301, 0.2061, 0.4263, 0.968", \
-            "0.15, 0.1752, 0.2475, 0.4498, 0.9767" \
+            "0.04003, 0.06142, 0.1472, 0.3917, 0.9472", \
+            "0.04018, 0.06159, 0.1473, 0.392, 0.9473", \
+            "0.04168, 0.06257, 0.1477, 0.3919, 0.9474", \
+            "0.08433, 0.1035, 0.17, 0.3976, 0.9486", \
+            "0.1282, 0.1516, 0.2122, 0.4141, 0.9541" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3232, 0.3671, 0.4651, 0.6417, 0.984", \
-            "0.3576, 0.4011, 0.4989, 0.6758, 1.018", \
-            "0.456, 0.4994, 0.5976, 0.7755, 1.118", \
-            "0.7596, 0.8075, 0.9129, 1.096, 1.438", \
-            "1.014, 1.069, 1.19, 1.386, 1.734" \
+            "0.1802, 0.2072, 0.2744, 0.4251, 0.7568", \
+            "0.2133, 0.24, 0.307, 0.4565, 0.7874", \
+            "0.3214, 0.348, 0.4152, 0.5662, 0.8973", \
+            "0.6061, 0.6436, 0.7231, 0.8775, 1.208", \
+            "0.817, 0.8649, 0.9626, 1.125, 1.454" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1003, 0.1254, 0.1985, 0.3806, 0.8063", \
-            "0.1003, 0.1254, 0.199, 0.3809, 0.8062", \
-            "0.1003, 0.1255, 0.1992, 0.381, 0.8061", \
-            "0.1248, 0.1487, 0.2176, 0.3911, 0.8088", \
-            "0.1656, 0.1899, 0.257, 0.4212, 0.8254" \
+            "0.0433, 0.06276, 0.1315, 0.3229, 0.7647", \
+            "0.04334, 0.06289, 0.1316, 0.3232, 0.7646", \
+            "0.04425, 0.06354, 0.132, 0.323, 0.7646", \
+            "0.08529, 0.1022, 0.1582, 0.3341, 0.7674", \
+            "0.1287, 0.1481, 0.1991, 0.3555, 0.7765" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2251, 0.2635, 0.3538, 0.5376, 0.929", \
-            "0.2557, 0.2943, 0.3846, 0.5686, 0.9596", \
-            "0.3517, 0.3901, 0.4803, 0.6648, 1.056", \
-            "0.6316, 0.683, 0.7894, 0.9785, 1.368", \
-            "0.8492, 0.9126, 1.046, 1.249, 1.638" \
+            "0.2313, 0.2572, 0.3279, 0.5017, 0.8914", \
+            "0.2666, 0.2926, 0.3634, 0.5376, 0.9261", \
+            "0.3594, 0.3854, 0.4565, 0.6322, 1.021", \
+            "0.5456, 0.5717, 0.6426, 0.8176, 1.206", \
+            "0.6845, 0.7106, 0.7815, 0.9565, 1.345" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07632, 0.1013, 0.1847, 0.4175, 0.9666", \
-            "0.07651, 0.1015, 0.185, 0.4179, 0.9668", \
-            "0.07668, 0.1018, 0.1853, 0.4179, 0.9666", \
-            "0.1318, 0.1544, 0.2204, 0.4318, 0.9694", \
-            "0.1892, 0.2161, 0.2818, 0.4638, 0.9813" \
+            "0.04006, 0.06144, 0.1472, 0.3917, 0.9474", \
+            "0.0401, 0.06152, 0.1474, 0.3919, 0.9473", \
+            "0.04017, 0.06158, 0.1475, 0.3918, 0.9474", \
+            "0.04024, 0.06156, 0.1475, 0.3918, 0.9474", \
+            "0.04104, 0.0622, 0.1477, 0.392, 0.9474" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3022, 0.3463, 0.4444, 0.6215, 0.9639", \
-            "0.3296, 0.373, 0.4711, 0.6483, 0.9902", \
-            "0.4199, 0.4632, 0.5613, 0.7391, 1.081", \
-            "0.713, 0.7641, 0.8732, 1.057, 1.4", \
-            "0.9399, 1.001, 1.133, 1.332, 1.679" \
+            "0.2497, 0.2767, 0.3438, 0.4943, 0.8262", \
+            "0.2843, 0.3111, 0.3783, 0.5296, 0.8605", \
+            "0.378, 0.4048, 0.4723, 0.6241, 0.955", \
+            "0.5595, 0.5863, 0.6536, 0.8053, 1.136", \
+            "0.6879, 0.7147, 0.7821, 0.9336, 1.265" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09983, 0.1248, 0.198, 0.3804, 0.8061", \
-            "0.09993, 0.1248, 0.1983, 0.3806, 0.8062", \
-            "0.09976, 0.1248, 0.1986, 0.3809, 0.8062", \
-            "0.1484, 0.1694, 0.2305, 0.3976, 0.8112", \
-            "0.2101, 0.2336, 0.2912, 0.437, 0.8331" \
+            "0.04331, 0.0628, 0.1315, 0.3229, 0.7646", \
+            "0.04338, 0.06288, 0.1318, 0.3233, 0.7647", \
+            "0.04339, 0.06291, 0.1318, 0.323, 0.7646", \
+            "0.04346, 0.063, 0.1317, 0.3233, 0.7646", \
+            "0.04379, 0.06324, 0.1319, 0.3231, 0.7647" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2804, 0.3231, 0.4135, 0.5971, 0.9893", \
-            "0.3179, 0.3568, 0.4473, 0.6312, 1.022", \
-            "0.4228, 0.4617, 0.5526, 0.7374, 1.128", \
-            "0.6629, 0.702, 0.7928, 0.9762, 1.366", \
-            "0.8312, 0.8714, 0.9634, 1.148, 1.537" \
+            "0.1895, 0.2164, 0.287, 0.4605, 0.8497", \
+            "0.2245, 0.2505, 0.3214, 0.4953, 0.8838", \
+            "0.311, 0.337, 0.4079, 0.5826, 0.9712", \
+            "0.4855, 0.5129, 0.5845, 0.759, 1.148", \
+            "0.6154, 0.6451, 0.7181, 0.8922, 1.28" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07798, 0.1032, 0.1861, 0.418, 0.9668", \
-            "0.07814, 0.1032, 0.1865, 0.4184, 0.9667", \
-            "0.07816, 0.1034, 0.1867, 0.4184, 0.9668", \
-            "0.07997, 0.1045, 0.1864, 0.4162, 0.9654", \
-            "0.0845, 0.1087, 0.1895, 0.4178, 0.9633" \
+            "0.03998, 0.06139, 0.1472, 0.3917, 0.9474", \
+            "0.0401, 0.06149, 0.1473, 0.392, 0.9474", \
+            "0.04062, 0.06179, 0.1474, 0.3919, 0.9475", \
+            "0.04557, 0.06582, 0.1489, 0.3922, 0.9475", \
+            "0.05277, 0.07214, 0.1516, 0.3926, 0.9474" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3226, 0.3658, 0.4636, 0.6404, 0.9836", \
-            "0.358, 0.4014, 0.4991, 0.6757, 1.018", \
-            "0.4614, 0.5049, 0.603, 0.781, 1.123", \
-            "0.7081, 0.7511, 0.8484, 1.024, 1.365", \
-            "0.8888, 0.9323, 1.03, 1.208, 1.548" \
+            "0.1896, 0.2163, 0.2834, 0.4338, 0.7655", \
+            "0.2243, 0.2511, 0.3182, 0.4679, 0.7987", \
+            "0.3074, 0.3342, 0.4015, 0.5529, 0.8838", \
+            "0.4835, 0.5109, 0.5788, 0.7303, 1.061", \
+            "0.6227, 0.6516, 0.7209, 0.8726, 1.203" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1003, 0.1253, 0.1987, 0.3807, 0.8062", \
-            "0.1004, 0.1255, 0.1991, 0.3808, 0.8063", \
-            "0.1004, 0.1255, 0.199, 0.3811, 0.8062", \
-            "0.09982, 0.1245, 0.1971, 0.3773, 0.804", \
-            "0.1021, 0.127, 0.1995, 0.3796, 0.8009" \
+            "0.04329, 0.06277, 0.1315, 0.323, 0.7646", \
+            "0.04334, 0.06285, 0.1317, 0.3233, 0.7647", \
+            "0.04355, 0.06299, 0.1318, 0.3233, 0.7646", \
+            "0.04653, 0.06548, 0.133, 0.3236, 0.7648", \
+            "0.05274, 0.07071, 0.1359, 0.3245, 0.7648" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2804, 0.3231, 0.4135, 0.5971, 0.9893", \
-            "0.3179, 0.3568, 0.4473, 0.6312, 1.022", \
-            "0.4228, 0.4617, 0.5526, 0.7374, 1.128", \
-            "0.6629, 0.702, 0.7928, 0.9785, 1.368", \
-            "0.8492, 0.9126, 1.046, 1.249, 1.638" \
+            "0.2313, 0.2572, 0.3279, 0.5017, 0.8914", \
+            "0.2666, 0.2926, 0.3634, 0.5376, 0.9261", \
+            "0.3594, 0.3854, 0.4565, 0.6322, 1.021", \
+            "0.5456, 0.5717, 0.6426, 0.8176, 1.206", \
+            "0.6845, 0.7106, 0.7815, 0.9565, 1.345" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07798, 0.1032, 0.1861, 0.418, 0.9668", \
-            "0.07814, 0.1032, 0.1865, 0.4184, 0.9668", \
-            "0.07816, 0.1034, 0.1867, 0.4184, 0.9668", \
-            "0.1318, 0.1544, 0.2204, 0.4318, 0.9694", \
-            "0.1892, 0.2161, 0.2818, 0.4638, 0.9813" \
+            "0.04006, 0.06144, 0.1472, 0.3917, 0.9474", \
+            "0.0401, 0.06152, 0.1474, 0.392, 0.9474", \
+            "0.04062, 0.06179, 0.1475, 0.3919, 0.9475", \
+            "0.04557, 0.06582, 0.1489, 0.3922, 0.9475", \
+            "0.05277, 0.07214, 0.1516, 0.3926, 0.9474" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3226, 0.3658, 0.4636, 0.6404, 0.9836", \
-            "0.358, 0.4014, 0.4991, 0.6757, 1.018", \
-            "0.4614, 0.5049, 0.603, 0.781, 1.123", \
-            "0.713, 0.7641, 0.8732, 1.057, 1.4", \
-            "0.9399, 1.001, 1.133, 1.332, 1.679" \
+            "0.2497, 0.2767, 0.3438, 0.4943, 0.8262", \
+            "0.2843, 0.3111, 0.3783, 0.5296, 0.8605", \
+            "0.378, 0.4048, 0.4723, 0.6241, 0.955", \
+            "0.5595, 0.5863, 0.6536, 0.8053, 1.136", \
+            "0.6879, 0.7147, 0.7821, 0.9336, 1.265" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1003, 0.1253, 0.1987, 0.3807, 0.8062", \
-            "0.1004, 0.1255, 0.1991, 0.3808, 0.8063", \
-            "0.1004, 0.1255, 0.199, 0.3811, 0.8062", \
-            "0.1484, 0.1694, 0.2305, 0.3976, 0.8112", \
-            "0.2101, 0.2336, 0.2912, 0.437, 0.8331" \
+            "0.04331, 0.0628, 0.1315, 0.323, 0.7646", \
+            "0.04338, 0.06288, 0.1318, 0.3233, 0.7647", \
+            "0.04355, 0.06299, 0.1318, 0.3233, 0.7646", \
+            "0.04653, 0.06548, 0.133, 0.3236, 0.7648", \
+            "0.05274, 0.07071, 0.1359, 0.3245, 0.7648" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01869, 0.01929, 0.01994, 0.0206, 0.02103", \
-            "0.01907, 0.01913, 0.01974, 0.02036, 0.02072", \
-            "0.019, 0.01901, 0.01949, 0.02012, 0.02057", \
-            "0.02038, 0.01986, 0.01978, 0.02015, 0.02063", \
-            "0.02323, 0.02192, 0.02121, 0.02121, 0.02154" \
+            "0.009986, 0.01069, 0.01151, 0.01201, 0.01227", \
+            "0.009971, 0.01044, 0.01124, 0.01181, 0.01197", \
+            "0.00991, 0.01022, 0.01084, 0.01128, 0.01156", \
+            "0.01165, 0.01135, 0.01149, 0.01192, 0.01233", \
+            "0.01492, 0.01386, 0.01343, 0.01358, 0.01392" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02114, 0.02481, 0.02521, 0.02569, 0.02617", \
-            "0.02462, 0.02449, 0.02504, 0.02565, 0.02595", \
-            "0.02471, 0.02443, 0.02482, 0.02549, 0.02588", \
-            "0.02637, 0.02544, 0.0251, 0.0255, 0.02599", \
-            "0.02935, 0.02767, 0.02655, 0.02649, 0.02687" \
+            "0.01987, 0.02233, 0.02321, 0.02362, 0.02333", \
+            "0.02158, 0.02212, 0.02299, 0.02312, 0.02336", \
+            "0.02152, 0.02188, 0.02264, 0.02317, 0.02323", \
+            "0.02327, 0.02289, 0.02309, 0.02363, 0.02405", \
+            "0.02651, 0.02534, 0.02485, 0.02509, 0.0255" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01609, 0.01654, 0.01722, 0.01787, 0.01829", \
-            "0.01628, 0.01637, 0.01702, 0.01765, 0.01801", \
-            "0.01619, 0.01623, 0.01672, 0.01736, 0.01781", \
-            "0.01757, 0.01705, 0.01698, 0.01735, 0.01783", \
-            "0.02042, 0.01911, 0.01841, 0.0184, 0.01874" \
+            "0.01193, 0.01277, 0.01362, 0.0141, 0.01438", \
+            "0.01205, 0.01252, 0.01334, 0.0139, 0.01405", \
+            "0.01197, 0.01229, 0.01293, 0.01336, 0.01364", \
+            "0.01371, 0.01341, 0.01355, 0.01399, 0.0144", \
+            "0.01697, 0.01592, 0.01549, 0.01565, 0.01599" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02326, 0.02765, 0.02807, 0.02892, 0.02938", \
-            "0.02739, 0.02729, 0.02785, 0.0285, 0.02871", \
-            "0.02749, 0.02722, 0.02759, 0.02828, 0.02867", \
-            "0.02914, 0.02821, 0.02788, 0.02826, 0.02876", \
-            "0.0321, 0.03042, 0.02931, 0.02925, 0.02963" \
+            "0.01815, 0.02034, 0.02125, 0.02174, 0.02198", \
+            "0.01952, 0.02007, 0.02096, 0.02143, 0.02147", \
+            "0.01944, 0.0198, 0.02057, 0.0211, 0.02128", \
+            "0.0212, 0.02082, 0.02102, 0.02156, 0.02198", \
+            "0.02445, 0.02327, 0.02278, 0.02302, 0.02344" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01557, 0.01595, 0.01681, 0.01748, 0.01779", \
-            "0.01503, 0.01518, 0.01593, 0.01651, 0.01678", \
-            "0.01459, 0.01464, 0.01519, 0.01587, 0.0163", \
-            "0.01719, 0.01631, 0.01611, 0.01648, 0.01694", \
-            "0.02195, 0.02001, 0.01897, 0.01893, 0.01926" \
+            "0.009712, 0.01285, 0.01366, 0.01413, 0.01415", \
+            "0.01209, 0.01257, 0.01335, 0.01405, 0.01424", \
+            "0.01202, 0.01249, 0.01329, 0.01367, 0.01385", \
+            "0.0128, 0.01325, 0.01402, 0.01457, 0.01477", \
+            "0.01425, 0.01467, 0.01542, 0.0159, 0.01612" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02777, 0.03099, 0.03134, 0.03169, 0.03153", \
-            "0.02993, 0.02989, 0.0305, 0.03098, 0.03151", \
-            "0.02977, 0.02953, 0.02998, 0.03068, 0.03106", \
-            "0.03282, 0.03155, 0.03101, 0.03134, 0.03181", \
-            "0.03785, 0.03556, 0.03392, 0.03374, 0.03405" \
+            "0.01839, 0.02843, 0.0293, 0.02966, 0.02805", \
+            "0.02762, 0.02815, 0.02903, 0.0293, 0.02996", \
+            "0.02761, 0.02815, 0.02903, 0.02942, 0.02954", \
+            "0.02836, 0.02888, 0.02975, 0.03015, 0.03037", \
+            "0.02976, 0.03024, 0.0311, 0.03161, 0.03183" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0285, 0.03201, 0.03271, 0.03317, 0.03404", \
-            "0.03176, 0.03193, 0.03242, 0.03298, 0.03327", \
-            "0.0323, 0.0324, 0.03291, 0.03343, 0.03387", \
-            "0.03416, 0.03411, 0.03451, 0.03505, 0.03547", \
-            "0.03669, 0.03654, 0.03684, 0.03736, 0.03778" \
+            "0.01802, 0.02006, 0.0209, 0.02142, 0.02679", \
+            "0.01921, 0.01969, 0.02052, 0.02181, 0.01944", \
+            "0.01907, 0.0195, 0.02029, 0.02069, 0.02087", \
+            "0.01985, 0.02015, 0.02082, 0.0214, 0.02165", \
+            "0.02147, 0.02165, 0.0222, 0.02279, 0.02304" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01755, 0.02151, 0.02189, 0.02256, 0.0231", \
-            "0.0213, 0.02118, 0.02162, 0.02216, 0.02259", \
-            "0.02179, 0.02153, 0.02196, 0.02258, 0.023", \
-            "0.02366, 0.02327, 0.02356, 0.02416, 0.02462", \
-            "0.02632, 0.02585, 0.02605, 0.02662, 0.02708" \
+            "0.01673, 0.01902, 0.01991, 0.02039, 0.02055", \
+            "0.01802, 0.01859, 0.01948, 0.01987, 0.02001", \
+            "0.01787, 0.01839, 0.01926, 0.01976, 0.01993", \
+            "0.0187, 0.01906, 0.01985, 0.02045, 0.0207", \
+            "0.02037, 0.02057, 0.02126, 0.02189, 0.02222" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02203, 0.02398, 0.02476, 0.02533, 0.02592", \
-            "0.02339, 0.02356, 0.02418, 0.02474, 0.02502", \
-            "0.02345, 0.02352, 0.02405, 0.02465, 0.02508", \
-            "0.02568, 0.02521, 0.02531, 0.02576, 0.02621", \
-            "0.02932, 0.02828, 0.0279, 0.02815, 0.02852" \
+            "0.01387, 0.01645, 0.01728, 0.01777, 0.02047", \
+            "0.01565, 0.01613, 0.01694, 0.01793, 0.01684", \
+            "0.01555, 0.01599, 0.01679, 0.01718, 0.01736", \
+            "0.01633, 0.0167, 0.01742, 0.01798, 0.01821", \
+            "0.01786, 0.01816, 0.01881, 0.01935, 0.01958" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02266, 0.02625, 0.02662, 0.02712, 0.02731", \
-            "0.02562, 0.02554, 0.02606, 0.02657, 0.02705", \
-            "0.02578, 0.02553, 0.02597, 0.02663, 0.02703", \
-            "0.02824, 0.02741, 0.02729, 0.02775, 0.02822", \
-            "0.03208, 0.0307, 0.02998, 0.03018, 0.03057" \
+            "0.01756, 0.02372, 0.0246, 0.02502, 0.0243", \
+            "0.02282, 0.02337, 0.02425, 0.02458, 0.02498", \
+            "0.02274, 0.02327, 0.02415, 0.02459, 0.02474", \
+            "0.02353, 0.02397, 0.0248, 0.0253, 0.02554", \
+            "0.02507, 0.02541, 0.02618, 0.02675, 0.02702" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005069;
-      rise_capacitance : 0.005069;
-      rise_capacitance_range (0.005069, 0.005069);
-      fall_capacitance : 0.005069;
-      fall_capacitance_range (0.005068, 0.005069);
+      capacitance : 0.006071;
+      rise_capacitance : 0.006071;
+      rise_capacitance_range (0.002325, 0.009818);
+      fall_capacitance : 0.006071;
+      fall_capacitance_range (0.002325, 0.009818);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001022");
+          values ("-0.0005598");
         }
         fall_power (scalar) {
-          values ("0.006193");
+          values ("0.0005596");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005147;
-      rise_capacitance : 0.005147;
-      rise_capacitance_range (0.005084, 0.00521);
-      fall_capacitance : 0.005146;
-      fall_capacitance_range (0.005084, 0.005209);
+      capacitance : 0.006357;
+      rise_capacitance : 0.006357;
+      rise_capacitance_range (0.002433, 0.01028);
+      fall_capacitance : 0.006357;
+      fall_capacitance_range (0.002434, 0.01028);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003511");
+          values ("-0.001501");
         }
         fall_power (scalar) {
-          values ("0.005496");
+          values ("0.001501");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01121;
-      rise_capacitance : 0.01121;
-      rise_capacitance_range (0.009517, 0.01291);
-      fall_capacitance : 0.01121;
-      fall_capacitance_range (0.009518, 0.0129);
+      capacitance : 0.006349;
+      rise_capacitance : 0.006349;
+      rise_capacitance_range (0.005288, 0.007406);
+      fall_capacitance : 0.006349;
+      fall_capacitance_range (0.005289, 0.007407);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001509");
+          values ("-0.0008856");
         }
         fall_power (scalar) {
-          values ("0.01151");
+          values ("0.007499");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 30.8448;
-    cell_leakage_power : 403.6;
+    area : 23.5872;
+    cell_leakage_power : 332.6;
     leakage_power () {
-      value : 434.9;
+      value : 413.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 447.5;
+      value : 403.8;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 508.4;
+      value : 412.4;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 349.4;
+      value : 263;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 357.8;
+      value : 251.6;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 520.1;
+      value : 403.6;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 310.1;
+      value : 250.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 300.8;
+      value : 262.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1606, 0.1849, 0.2427, 0.3601, 0.6092", \
-            "0.1935, 0.2179, 0.2758, 0.3935, 0.6429", \
-            "0.2839, 0.3085, 0.3663, 0.4845, 0.7342", \
-            "0.5078, 0.5391, 0.6094, 0.7338, 0.9837", \
-            "0.6858, 0.7225, 0.8076, 0.9438, 1.195" \
+            "0.11, 0.1267, 0.172, 0.2832, 0.5308", \
+            "0.1442, 0.1608, 0.2061, 0.3173, 0.5648", \
+            "0.2409, 0.2595, 0.3056, 0.4167, 0.6648", \
+            "0.4411, 0.4703, 0.5318, 0.6443, 0.8905", \
+            "0.5902, 0.6261, 0.7053, 0.8279, 1.072" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04808, 0.06466, 0.1187, 0.269, 0.6241", \
-            "0.04817, 0.0648, 0.119, 0.2694, 0.6242", \
-            "0.05015, 0.06613, 0.1198, 0.2695, 0.6241", \
-            "0.08103, 0.09748, 0.1464, 0.2831, 0.6278", \
-            "0.1162, 0.1335, 0.1834, 0.3072, 0.6371" \
+            "0.02545, 0.03939, 0.09489, 0.253, 0.6125", \
+            "0.02559, 0.03949, 0.09507, 0.2531, 0.6124", \
+            "0.03323, 0.04554, 0.0969, 0.2532, 0.6127", \
+            "0.06928, 0.08396, 0.1249, 0.2622, 0.6151", \
+            "0.1031, 0.1204, 0.164, 0.2817, 0.6204" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1985, 0.2287, 0.2902, 0.3994, 0.6054", \
-            "0.2342, 0.2611, 0.3226, 0.432, 0.6383", \
-            "0.3243, 0.3512, 0.4127, 0.5228, 0.7298", \
-            "0.5478, 0.5793, 0.6507, 0.7691, 0.9796", \
-            "0.7194, 0.7551, 0.8382, 0.9685, 1.185" \
+            "0.1214, 0.1383, 0.1799, 0.271, 0.4688", \
+            "0.1515, 0.1684, 0.21, 0.3006, 0.498", \
+            "0.2446, 0.2627, 0.3054, 0.3967, 0.5948", \
+            "0.4332, 0.4601, 0.5166, 0.6136, 0.8112", \
+            "0.5653, 0.5981, 0.6695, 0.7778, 0.9759" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06349, 0.07928, 0.1248, 0.2352, 0.4903", \
-            "0.06353, 0.07932, 0.125, 0.2356, 0.4904", \
-            "0.06406, 0.07985, 0.1255, 0.2358, 0.4906", \
-            "0.09386, 0.1088, 0.1517, 0.2543, 0.4992", \
-            "0.1286, 0.1434, 0.1866, 0.2822, 0.5161" \
+            "0.0277, 0.03976, 0.0813, 0.196, 0.4619", \
+            "0.02774, 0.03985, 0.08148, 0.1962, 0.462", \
+            "0.03414, 0.04497, 0.08381, 0.1967, 0.4622", \
+            "0.07007, 0.08192, 0.1144, 0.212, 0.4675", \
+            "0.1039, 0.1175, 0.1515, 0.2361, 0.477" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1562, 0.1803, 0.2377, 0.3549, 0.604", \
-            "0.1895, 0.2137, 0.2711, 0.3886, 0.638", \
-            "0.2819, 0.3062, 0.3636, 0.4816, 0.7313", \
-            "0.5069, 0.5381, 0.6082, 0.7326, 0.9825", \
-            "0.6848, 0.7215, 0.8066, 0.9427, 1.194" \
+            "0.1154, 0.1321, 0.1775, 0.2886, 0.5361", \
+            "0.147, 0.1636, 0.2089, 0.32, 0.5676", \
+            "0.2431, 0.2616, 0.3077, 0.4187, 0.6668", \
+            "0.4431, 0.4723, 0.5337, 0.6462, 0.8927", \
+            "0.5921, 0.6279, 0.7072, 0.8298, 1.074" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04725, 0.06373, 0.118, 0.2687, 0.6241", \
-            "0.04739, 0.06388, 0.1182, 0.2689, 0.6241", \
-            "0.04959, 0.06547, 0.1191, 0.2693, 0.6241", \
-            "0.08109, 0.09737, 0.1462, 0.2829, 0.6279", \
-            "0.1164, 0.1336, 0.1835, 0.3071, 0.6371" \
+            "0.02543, 0.03938, 0.09487, 0.253, 0.6124", \
+            "0.02556, 0.03951, 0.09499, 0.253, 0.6125", \
+            "0.03303, 0.04537, 0.09684, 0.2533, 0.6127", \
+            "0.0691, 0.08377, 0.1247, 0.2622, 0.6153", \
+            "0.1031, 0.1203, 0.1639, 0.2817, 0.6206" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2037, 0.2335, 0.2951, 0.4044, 0.6104", \
-            "0.2384, 0.2655, 0.3271, 0.4366, 0.6429", \
-            "0.3272, 0.3541, 0.4158, 0.526, 0.733", \
-            "0.5489, 0.5805, 0.6519, 0.7704, 0.9811", \
-            "0.72, 0.7557, 0.8388, 0.9691, 1.186" \
+            "0.1165, 0.1334, 0.175, 0.2661, 0.4636", \
+            "0.1496, 0.1665, 0.2081, 0.2988, 0.4963", \
+            "0.244, 0.2623, 0.305, 0.3963, 0.5944", \
+            "0.4333, 0.4602, 0.5168, 0.6139, 0.8117", \
+            "0.5658, 0.5985, 0.67, 0.7783, 0.9766" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0636, 0.07946, 0.125, 0.2353, 0.4904", \
-            "0.06367, 0.07952, 0.1252, 0.2357, 0.4903", \
-            "0.06415, 0.08, 0.1257, 0.236, 0.4906", \
-            "0.0937, 0.1087, 0.1518, 0.2544, 0.4993", \
-            "0.1283, 0.1432, 0.1865, 0.2822, 0.5162" \
+            "0.02769, 0.03974, 0.08126, 0.196, 0.4619", \
+            "0.0277, 0.03984, 0.08136, 0.1963, 0.4621", \
+            "0.03435, 0.04519, 0.08394, 0.1966, 0.4622", \
+            "0.07017, 0.08206, 0.1146, 0.2122, 0.468", \
+            "0.104, 0.1175, 0.1515, 0.2361, 0.4774" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.139, 0.1631, 0.2207, 0.3382, 0.5876", \
-            "0.1694, 0.1936, 0.2512, 0.3689, 0.6184", \
-            "0.2586, 0.2837, 0.3415, 0.4595, 0.7091", \
-            "0.454, 0.4893, 0.5667, 0.692, 0.9409", \
-            "0.6013, 0.6428, 0.739, 0.881, 1.13" \
+            "0.146, 0.1626, 0.2079, 0.319, 0.5663", \
+            "0.1807, 0.1974, 0.243, 0.355, 0.6041", \
+            "0.2487, 0.2653, 0.3108, 0.4229, 0.6724", \
+            "0.3723, 0.389, 0.4345, 0.5463, 0.7952", \
+            "0.4621, 0.4789, 0.5245, 0.6362, 0.8849" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04715, 0.06361, 0.1179, 0.2687, 0.624", \
-            "0.04722, 0.06368, 0.1182, 0.269, 0.624", \
-            "0.05416, 0.06866, 0.1202, 0.2696, 0.6241", \
-            "0.1025, 0.1192, 0.1629, 0.2893, 0.6302", \
-            "0.1441, 0.1636, 0.2132, 0.322, 0.6411" \
+            "0.02545, 0.0394, 0.09489, 0.253, 0.6125", \
+            "0.02547, 0.0395, 0.09493, 0.2531, 0.6126", \
+            "0.02537, 0.03939, 0.09499, 0.2532, 0.6127", \
+            "0.02584, 0.03969, 0.09506, 0.2531, 0.6127", \
+            "0.02651, 0.04026, 0.09521, 0.2532, 0.6127" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1914, 0.221, 0.2828, 0.3922, 0.5986", \
-            "0.2208, 0.2478, 0.3095, 0.4192, 0.6257", \
-            "0.3069, 0.3336, 0.3951, 0.5052, 0.7122", \
-            "0.5166, 0.5512, 0.628, 0.7476, 0.9581", \
-            "0.6718, 0.712, 0.8051, 0.9407, 1.155" \
+            "0.1609, 0.1778, 0.2194, 0.3103, 0.5078", \
+            "0.1944, 0.2113, 0.2531, 0.3449, 0.5441", \
+            "0.263, 0.2799, 0.3216, 0.4134, 0.6124", \
+            "0.3808, 0.3977, 0.4394, 0.531, 0.7297", \
+            "0.4632, 0.4802, 0.522, 0.6135, 0.8122" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06333, 0.07909, 0.1246, 0.2351, 0.4903", \
-            "0.06338, 0.07913, 0.1248, 0.2355, 0.4905", \
-            "0.06472, 0.08009, 0.1256, 0.2361, 0.4905", \
-            "0.1168, 0.1309, 0.1684, 0.2623, 0.5037", \
-            "0.161, 0.177, 0.2181, 0.3006, 0.5227" \
+            "0.02769, 0.03975, 0.08129, 0.196, 0.4619", \
+            "0.02774, 0.03982, 0.08136, 0.1963, 0.4621", \
+            "0.02766, 0.03977, 0.08146, 0.1961, 0.462", \
+            "0.02791, 0.04001, 0.08149, 0.1964, 0.4621", \
+            "0.02827, 0.04029, 0.08168, 0.1962, 0.4622" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1692, 0.2016, 0.2593, 0.3766, 0.626", \
-            "0.2107, 0.2351, 0.2928, 0.4105, 0.6599", \
-            "0.2976, 0.3221, 0.3801, 0.4983, 0.7483", \
-            "0.4532, 0.478, 0.5363, 0.6541, 0.9028", \
-            "0.5621, 0.5879, 0.6474, 0.766, 1.015" \
+            "0.1219, 0.1386, 0.1839, 0.2949, 0.542", \
+            "0.1541, 0.1708, 0.2162, 0.3275, 0.5754", \
+            "0.2175, 0.2344, 0.2799, 0.3917, 0.6405", \
+            "0.3347, 0.353, 0.3993, 0.5106, 0.7591", \
+            "0.4207, 0.4411, 0.4891, 0.6003, 0.8484" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04832, 0.06484, 0.1189, 0.2691, 0.6241", \
-            "0.04836, 0.06496, 0.1191, 0.2695, 0.6243", \
-            "0.04853, 0.06523, 0.1193, 0.2695, 0.6241", \
-            "0.05101, 0.06714, 0.1201, 0.2688, 0.6222", \
-            "0.05595, 0.07169, 0.1231, 0.2704, 0.6233" \
+            "0.02538, 0.03933, 0.09486, 0.253, 0.6125", \
+            "0.02546, 0.03945, 0.09504, 0.2531, 0.6124", \
+            "0.02647, 0.04025, 0.09532, 0.2532, 0.6127", \
+            "0.03125, 0.04418, 0.0968, 0.2535, 0.6127", \
+            "0.03746, 0.05019, 0.09979, 0.2541, 0.6125" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.204, 0.231, 0.2925, 0.4018, 0.6079", \
-            "0.2387, 0.2657, 0.3273, 0.4363, 0.6433", \
-            "0.3262, 0.3532, 0.415, 0.5252, 0.7323", \
-            "0.4903, 0.5172, 0.5786, 0.6881, 0.8935", \
-            "0.6103, 0.6374, 0.6994, 0.8097, 1.016" \
+            "0.1227, 0.1396, 0.1812, 0.2721, 0.4695", \
+            "0.155, 0.172, 0.2136, 0.3044, 0.5033", \
+            "0.2154, 0.2324, 0.2742, 0.3657, 0.5643", \
+            "0.3354, 0.353, 0.3955, 0.4871, 0.6856", \
+            "0.4276, 0.4468, 0.4909, 0.5829, 0.7812" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0636, 0.07947, 0.1251, 0.2353, 0.4903", \
-            "0.06368, 0.07952, 0.1253, 0.2358, 0.4905", \
-            "0.06355, 0.07937, 0.1252, 0.2358, 0.4904", \
-            "0.06394, 0.0796, 0.125, 0.2339, 0.4866", \
-            "0.06627, 0.08176, 0.1268, 0.2361, 0.4889" \
+            "0.02768, 0.03974, 0.08129, 0.196, 0.4619", \
+            "0.02771, 0.03982, 0.08135, 0.1964, 0.4619", \
+            "0.02814, 0.04016, 0.08165, 0.1964, 0.462", \
+            "0.03125, 0.04285, 0.08314, 0.1967, 0.462", \
+            "0.03703, 0.04811, 0.08649, 0.198, 0.4621" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1692, 0.2016, 0.2593, 0.3766, 0.626", \
-            "0.2107, 0.2351, 0.2928, 0.4105, 0.6599", \
-            "0.2976, 0.3221, 0.3801, 0.4983, 0.7483", \
-            "0.454, 0.4893, 0.5667, 0.692, 0.9409", \
-            "0.6013, 0.6428, 0.739, 0.881, 1.13" \
+            "0.146, 0.1626, 0.2079, 0.319, 0.5663", \
+            "0.1807, 0.1974, 0.243, 0.355, 0.6041", \
+            "0.2487, 0.2653, 0.3108, 0.4229, 0.6724", \
+            "0.3723, 0.389, 0.4345, 0.5463, 0.7952", \
+            "0.4621, 0.4789, 0.5245, 0.6362, 0.8849" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04832, 0.06484, 0.1189, 0.2691, 0.6241", \
-            "0.04836, 0.06496, 0.1191, 0.2695, 0.6243", \
-            "0.05416, 0.06866, 0.1202, 0.2696, 0.6241", \
-            "0.1025, 0.1192, 0.1629, 0.2893, 0.6302", \
-            "0.1441, 0.1636, 0.2132, 0.322, 0.6411" \
+            "0.02545, 0.0394, 0.09489, 0.253, 0.6125", \
+            "0.02547, 0.0395, 0.09504, 0.2531, 0.6126", \
+            "0.02647, 0.04025, 0.09532, 0.2532, 0.6127", \
+            "0.03125, 0.04418, 0.0968, 0.2535, 0.6127", \
+            "0.03746, 0.05019, 0.09979, 0.2541, 0.6127" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.204, 0.231, 0.2925, 0.4018, 0.6079", \
-            "0.2387, 0.2657, 0.3273, 0.4363, 0.6433", \
-            "0.3262, 0.3532, 0.415, 0.5252, 0.7323", \
-            "0.5166, 0.5512, 0.628, 0.7476, 0.9581", \
-            "0.6718, 0.712, 0.8051, 0.9407, 1.155" \
+            "0.1609, 0.1778, 0.2194, 0.3103, 0.5078", \
+            "0.1944, 0.2113, 0.2531, 0.3449, 0.5441", \
+            "0.263, 0.2799, 0.3216, 0.4134, 0.6124", \
+            "0.3808, 0.3977, 0.4394, 0.531, 0.7297", \
+            "0.4632, 0.4802, 0.522, 0.6135, 0.8122" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0636, 0.07947, 0.1251, 0.2353, 0.4903", \
-            "0.06368, 0.07952, 0.1253, 0.2358, 0.4905", \
-            "0.06472, 0.08009, 0.1256, 0.2361, 0.4905", \
-            "0.1168, 0.1309, 0.1684, 0.2623, 0.5037", \
-            "0.161, 0.177, 0.2181, 0.3006, 0.5227" \
+            "0.02769, 0.03975, 0.08129, 0.196, 0.4619", \
+            "0.02774, 0.03982, 0.08136, 0.1964, 0.4621", \
+            "0.02814, 0.04016, 0.08165, 0.1964, 0.462", \
+            "0.03125, 0.04285, 0.08314, 0.1967, 0.4621", \
+            "0.03703, 0.04811, 0.08649, 0.198, 0.4622" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02118, 0.0242, 0.0249, 0.02582, 0.0263", \
-            "0.02415, 0.024, 0.02466, 0.02552, 0.02591", \
-            "0.02446, 0.02412, 0.02442, 0.02513, 0.02572", \
-            "0.02925, 0.02744, 0.02649, 0.02651, 0.02698", \
-            "0.03682, 0.0334, 0.0309, 0.03007, 0.03009" \
+            "0.01301, 0.01356, 0.01462, 0.01534, 0.01562", \
+            "0.0127, 0.01319, 0.01413, 0.0148, 0.01502", \
+            "0.01326, 0.01333, 0.01392, 0.01471, 0.0151", \
+            "0.01892, 0.01746, 0.01687, 0.01707, 0.01752", \
+            "0.02747, 0.02444, 0.02246, 0.02197, 0.02212" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02008, 0.03125, 0.03169, 0.03253, 0.03304", \
-            "0.03176, 0.031, 0.03144, 0.03227, 0.0325", \
-            "0.03228, 0.0312, 0.03124, 0.03201, 0.03257", \
-            "0.03772, 0.03511, 0.03349, 0.03347, 0.03397", \
-            "0.04555, 0.04158, 0.03807, 0.03706, 0.03714" \
+            "0.02742, 0.0281, 0.02927, 0.02979, 0.02836", \
+            "0.02722, 0.0278, 0.02896, 0.0294, 0.03008", \
+            "0.02776, 0.02784, 0.02863, 0.02946, 0.02977", \
+            "0.03359, 0.0319, 0.03132, 0.03171, 0.03226", \
+            "0.04215, 0.03893, 0.03674, 0.03643, 0.03675" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01858, 0.02069, 0.02143, 0.02235, 0.02283", \
-            "0.02056, 0.02048, 0.02118, 0.02206, 0.02245", \
-            "0.02087, 0.02055, 0.02087, 0.0216, 0.02217", \
-            "0.02567, 0.02386, 0.02291, 0.02294, 0.0234", \
-            "0.03325, 0.02982, 0.02731, 0.02648, 0.02651" \
+            "0.01569, 0.01625, 0.01735, 0.01805, 0.01832", \
+            "0.01538, 0.01591, 0.01707, 0.01753, 0.01772", \
+            "0.01591, 0.01599, 0.01659, 0.0174, 0.01777", \
+            "0.02156, 0.02012, 0.01953, 0.01973, 0.02018", \
+            "0.03011, 0.02709, 0.02512, 0.02463, 0.02479" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02228, 0.03493, 0.03524, 0.03611, 0.03644", \
-            "0.0353, 0.03455, 0.03496, 0.03579, 0.03623", \
-            "0.03583, 0.03474, 0.03476, 0.03553, 0.03611", \
-            "0.04121, 0.03861, 0.037, 0.03699, 0.03749", \
-            "0.04903, 0.04508, 0.04157, 0.04058, 0.04066" \
+            "0.02484, 0.02551, 0.02671, 0.02723, 0.02747", \
+            "0.02456, 0.02516, 0.02627, 0.02677, 0.02748", \
+            "0.0251, 0.02517, 0.02595, 0.0268, 0.02709", \
+            "0.03094, 0.02923, 0.02865, 0.02905, 0.0296", \
+            "0.03949, 0.03627, 0.03408, 0.03377, 0.03409" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01825, 0.01976, 0.02069, 0.02164, 0.02182", \
-            "0.01873, 0.01869, 0.01952, 0.02042, 0.02075", \
-            "0.01924, 0.01876, 0.01904, 0.01984, 0.02044", \
-            "0.02754, 0.02484, 0.02338, 0.02332, 0.02374", \
-            "0.03943, 0.03511, 0.03151, 0.03055, 0.03054" \
+            "0.01551, 0.01608, 0.01713, 0.01778, 0.01816", \
+            "0.01518, 0.01571, 0.01665, 0.01754, 0.01823", \
+            "0.0154, 0.01594, 0.01699, 0.01771, 0.01786", \
+            "0.01781, 0.0183, 0.01928, 0.02005, 0.02035", \
+            "0.02174, 0.02217, 0.02311, 0.02374, 0.0241" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0293, 0.03856, 0.03906, 0.03988, 0.03978", \
-            "0.03819, 0.03747, 0.03804, 0.03889, 0.03873", \
-            "0.03888, 0.03777, 0.03779, 0.03859, 0.03918", \
-            "0.0484, 0.04499, 0.04259, 0.04242, 0.04283", \
-            "0.06067, 0.05593, 0.05098, 0.0497, 0.04968" \
+            "0.03503, 0.03583, 0.03699, 0.03744, 0.0362", \
+            "0.03497, 0.03556, 0.0367, 0.03724, 0.03668", \
+            "0.03523, 0.03588, 0.03703, 0.03787, 0.03801", \
+            "0.03772, 0.03828, 0.03941, 0.04016, 0.04041", \
+            "0.04163, 0.04216, 0.04325, 0.04397, 0.04417" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02977, 0.0405, 0.04095, 0.04177, 0.04292", \
-            "0.04027, 0.04027, 0.04079, 0.04145, 0.04165", \
-            "0.04144, 0.0413, 0.04182, 0.04251, 0.04314", \
-            "0.04609, 0.04572, 0.046, 0.04666, 0.04722", \
-            "0.05272, 0.05211, 0.05215, 0.05271, 0.05328" \
+            "0.02467, 0.02519, 0.02642, 0.02686, 0.02673", \
+            "0.0242, 0.02477, 0.02565, 0.02646, 0.02375", \
+            "0.02438, 0.02488, 0.02583, 0.0265, 0.02713", \
+            "0.02722, 0.02742, 0.02814, 0.0289, 0.02931", \
+            "0.03179, 0.03173, 0.03224, 0.033, 0.03358" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0162, 0.02708, 0.02729, 0.02818, 0.02863", \
-            "0.0276, 0.02683, 0.02722, 0.02792, 0.02838", \
-            "0.02865, 0.02772, 0.02799, 0.02876, 0.02937", \
-            "0.03315, 0.03207, 0.03215, 0.03288, 0.03346", \
-            "0.03973, 0.03849, 0.03835, 0.039, 0.0396" \
+            "0.02302, 0.02377, 0.02485, 0.02549, 0.0256", \
+            "0.02258, 0.02322, 0.02446, 0.0248, 0.02493", \
+            "0.02274, 0.02328, 0.0244, 0.02515, 0.02543", \
+            "0.02549, 0.02574, 0.02667, 0.02748, 0.02781", \
+            "0.03006, 0.03002, 0.03072, 0.03156, 0.03207" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02401, 0.03013, 0.03082, 0.0317, 0.03237", \
-            "0.0295, 0.02948, 0.03016, 0.03093, 0.0312", \
-            "0.03034, 0.03003, 0.03043, 0.03117, 0.03179", \
-            "0.03682, 0.03528, 0.03469, 0.03499, 0.03548", \
-            "0.04607, 0.04361, 0.04183, 0.04163, 0.04191" \
+            "0.02009, 0.02063, 0.02177, 0.02232, 0.02244", \
+            "0.01969, 0.02024, 0.02115, 0.022, 0.02099", \
+            "0.01989, 0.02041, 0.02141, 0.0221, 0.02249", \
+            "0.02251, 0.02286, 0.02371, 0.02448, 0.02483", \
+            "0.02676, 0.02695, 0.02767, 0.02837, 0.02884" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02275, 0.03282, 0.03318, 0.03403, 0.0342", \
-            "0.03289, 0.03215, 0.03263, 0.03341, 0.03355", \
-            "0.03377, 0.03274, 0.03289, 0.03367, 0.03428", \
-            "0.04077, 0.03853, 0.03737, 0.03765, 0.03815", \
-            "0.0502, 0.04721, 0.04466, 0.04435, 0.04464" \
+            "0.02903, 0.0298, 0.03092, 0.03146, 0.0309", \
+            "0.02877, 0.02939, 0.03058, 0.03102, 0.03081", \
+            "0.02898, 0.02958, 0.03071, 0.03151, 0.03172", \
+            "0.0316, 0.03201, 0.03304, 0.03382, 0.03411", \
+            "0.03585, 0.03609, 0.03699, 0.03776, 0.03812" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005229;
-      rise_capacitance : 0.005229;
-      rise_capacitance_range (0.005229, 0.005229);
-      fall_capacitance : 0.005229;
-      fall_capacitance_range (0.005229, 0.00523);
+      capacitance : 0.006122;
+      rise_capacitance : 0.006123;
+      rise_capacitance_range (0.002247, 0.009999);
+      fall_capacitance : 0.006122;
+      fall_capacitance_range (0.002246, 0.009998);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.0006177");
         }
         fall_power (scalar) {
-          values ("0.007704");
+          values ("0.0006175");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005307;
-      rise_capacitance : 0.005307;
-      rise_capacitance_range (0.005244, 0.005369);
-      fall_capacitance : 0.005307;
-      fall_capacitance_range (0.005245, 0.00537);
+      capacitance : 0.006408;
+      rise_capacitance : 0.006408;
+      rise_capacitance_range (0.002355, 0.01046);
+      fall_capacitance : 0.006408;
+      fall_capacitance_range (0.002355, 0.01046);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006672");
+          values ("-0.001789");
         }
         fall_power (scalar) {
-          values ("0.006834");
+          values ("0.001789");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01146;
-      rise_capacitance : 0.01146;
-      rise_capacitance_range (0.009687, 0.01322);
-      fall_capacitance : 0.01146;
-      fall_capacitance_range (0.009688, 0.01323);
+      capacitance : 0.006593;
+      rise_capacitance : 0.006593;
+      rise_capacitance_range (0.00546, 0.007722);
+      fall_capacitance : 0.006593;
+      fall_capacitance_range (0.00546, 0.007723);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002216");
+          values ("-0.001303");
         }
         fall_power (scalar) {
-          values ("0.01423");
+          values ("0.009433");
         }
       }
     }

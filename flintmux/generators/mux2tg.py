@@ -53,7 +53,7 @@ def _clear(dx: float) -> float:
 class _Geo:
     """Column x and level y of every feature (place step), all derived from the rules."""
 
-    def __init__(self, tg: dict, out: dict, nf: int = 1):
+    def __init__(self, tg: dict, out: dict, nf: int = 1, k1: int = 1):
         r = _row()
         self.r = r
         m1w, m1s, pin = R["M1.a"], R["M1.b"], r.pin_width
@@ -79,8 +79,19 @@ class _Geo:
         put("n", cg)
         put("g2", cg)
         put("A1", cga)
-        put("nb", gap)
-        put("gn", cgp)
+        if k1 == 1:
+            put("nb", gap)
+            put("gn", cgp)
+        elif k1 == 2:
+            # two first-inverter fingers around a shared nb drain: rail | gn | nb | gn2 | rail;
+            # the n pad sits on gn shifted towards the left rail column (no metal in the gap
+            # there), so gn may stand at the plain contact-to-gate distance from nb
+            put("R1a", gap)
+            put("gn", cg)
+            put("nb", cg)
+            put("gn2", cg)
+        else:
+            raise ValueError(f"k1={k1} must be 1 or 2")
         put("R1", cg)
         put("gnb", cg)
         put("X", cgp)
@@ -89,11 +100,14 @@ class _Geo:
         for f in range(2, nf + 1):
             put(f"gX{f}", cg)
             put(f"R{f}" if f % 2 == 0 else f"X{f}", cg)
-        self.nf = nf
+        self.nf, self.k1 = nf, k1
+        self.pad_shift = snap(cgp - cg) if k1 == 2 else 0.0
         self.last = list(cols)[-1]
         self.fingers = ["gnb"] + [f"gX{f}" for f in range(2, nf + 1)]
         self.xcols = ["X"] + [f"X{f}" for f in range(3, nf + 1, 2)]
-        self.rails = ["R0", "R1"] + [f"R{f}" for f in range(2, nf + 1, 2)]
+        self.rails = ["R0", "R1"] + [f"R{f}" for f in range(2, nf + 1, 2)] + (["R1a"] if k1 == 2 else [])
+        self.n_land = "R1a" if k1 == 2 else "R1"     # rail column whose gap carries n's Via1
+        self.g_last1 = "gn2" if k1 == 2 else "gn"     # first-inverter gate next to R1
         self.span = snap(x + 2 * END_EXT)
         self.sites = math.ceil((self.span + 2 * R["pSD.c"]) / r.site_width - 1e-9)
         self.cols0 = cols
@@ -104,10 +118,11 @@ class _Geo:
 
 
 def sites(*, nf: int = 1, k1: int = 1) -> int:
-    """CoreSite count of the cell with nf output fingers (the sizing bench reads it)."""
-    if nf < 1 or k1 != 1:
-        raise ValueError(f"nf={nf} must be >= 1 and k1={k1} must be 1 (one first-inverter finger)")
-    return _Geo(TG, OUT, nf).sites
+    """CoreSite count of the cell with nf output and k1 first-inverter fingers (the sizing
+    bench reads it, so sweep and drawing agree)."""
+    if nf < 1:
+        raise ValueError(f"nf={nf} must be >= 1")
+    return _Geo(TG, OUT, nf, k1).sites
 
 
 # smallest contact-to-gate centre distance (Cnt.f); draw.CONT_TO_GATE also leaves
@@ -183,8 +198,8 @@ def _ext_min(a: dict, b: dict) -> dict:
 
 
 # --------------------------------------------------------------------- place ----
-def place(name: str, tg: dict = TG, out: dict = OUT, nf: int = 1) -> tuple[RowCell, _Geo, dict]:
-    g = _Geo(tg, out, nf)
+def place(name: str, tg: dict = TG, out: dict = OUT, nf: int = 1, k1: int = 1) -> tuple[RowCell, _Geo, dict]:
+    g = _Geo(tg, out, nf, k1)
     c = RowCell(name, g.sites)
     c.frame()
     g.at(snap((c.width - g.span) / 2 + END_EXT))
@@ -201,10 +216,11 @@ def place(name: str, tg: dict = TG, out: dict = OUT, nf: int = 1) -> tuple[RowCe
     # output strip: the first inverter (n -> nb) may be narrower than the output one;
     # the step sits between its gate (Gat.d) and the shared rail's contacts (Cnt.c)
     e1 = _ext(c, {"wn": out.get("wn1", out["wn"]), "wp": out.get("wp1", out["wp"])})
-    step = snap(x["gn"] + ga / 2 + R["Gat.d"])
+    step = snap(x[g.g_last1] + ga / 2 + R["Gat.d"])
     if step > x["R1"] - R["Cnt.a"] / 2 + 1e-9:
         raise ValueError("no room for the Activ step between the first inverter's gate and the rail")
-    for s0, x0, x1 in ((e1, x["nb"] - END_EXT, x["R1"] + END_EXT), (eo, step, x[g.last] + END_EXT)):
+    first = "R1a" if g.k1 == 2 else "nb"
+    for s0, x0, x1 in ((e1, x[first] - END_EXT, x["R1"] + END_EXT), (eo, step, x[g.last] + END_EXT)):
         c.rect("Activ", x0, s0["n0"], x1, s0["n1"])
         c.rect("Activ", x0, s0["p0"], x1, s0["p1"])
     p1 = {"e1": e1}
@@ -217,8 +233,12 @@ def place(name: str, tg: dict = TG, out: dict = OUT, nf: int = 1) -> tuple[RowCe
         poly(xg - ga / 2, y0, xg + ga / 2, y1)
 
     # full gates: select inverter, both output-strip inverters
-    for k, s in (("gS", et), ("gn", eo), *((f, eo) for f in g.fingers)):
+    for k, s in (("gS", et), ("gn", eo), *((("gn2", eo),) if g.k1 == 2 else ()), *((f, eo) for f in g.fingers)):
         gate(x[k], s["n0"] - gc, s["p1"] + gc)
+    if g.k1 == 2:
+        # the two first-inverter gates joined by poly across the strip gap (no Activ there),
+        # under the nb drain column's Metal1
+        poly(x["gn"] - ga / 2, y["gl"] - ga / 2, x["gn2"] + ga / 2, y["gl"] + ga / 2)
     if g.nf >= 2:
         # output fingers joined by a poly strap above the PMOS strip (Gat.d from its Activ);
         # the gates' end extension (Gat.c) runs into it
@@ -273,7 +293,9 @@ def route(c: RowCell, g: _Geo, p: dict) -> None:
     c.vias = {}
     cols = {k: et for k in ("R0", "SB", "A0", "n", "A1")}
     cols.update({"nb": p["e1"], "R1": _ext_min(p["e1"], eo), "X": eo})
-    cols.update({k: eo for k in g.rails[2:] + g.xcols[1:]})
+    if g.k1 == 2:
+        cols["R1a"] = p["e1"]
+    cols.update({k: eo for k in g.rails[2:] + g.xcols[1:] if k != "R1a"})
     conts = {k: _contacts(c, x[k], s) for k, s in cols.items()}
 
     def column(k, y0, y1):
@@ -305,16 +327,17 @@ def route(c: RowCell, g: _Geo, p: dict) -> None:
     yvn, yvp = snap((nc[0] + nc[1]) / 2), snap((pc[0] + pc[1]) / 2)
     _via1(c, x["n"], yvn, "n", False)
     _via1(c, x["n"], yvp, "n", False)
-    _via1(c, x["R1"], y["gl"], "n", True)
+    _via1(c, x[g.n_land], y["gl"], "n", True)
     v, ec2, w2 = R["V1.a"] / 2, R["V1.c1"], R["M2.a"] / 2
     c.rect("Metal2", x["n"] - w2, yvn - v - ec2, x["n"] + w2, yvp + v + ec2)
-    c.rect("Metal2", x["n"] - w2, y["gl"] - w2, x["R1"] + v + ec2, y["gl"] + w2)
+    c.rect("Metal2", x["n"] - w2, y["gl"] - w2, x[g.n_land] + v + ec2, y["gl"] + w2)
     # gate contacts
     _pad(c, x["gS"], y["h"])                  # S (pin bar in add_pins)
     _pad(c, p["xp"], y["l"])                  # SB at the select inverter's drain
     _pad(c, x["g1"], y["l"])                  # SB on g1's lower half
     _pad(c, x["g2"], y["h"])                  # SB on g2's upper half
-    _pad(c, x["gn"], y["gl"])                 # n
+    xpn = snap(x["gn"] - g.pad_shift)
+    _pad(c, xpn, y["gl"])                     # n
     _pad(c, x["gnb"], y["nb"])                # nb
     # SB: drain column to its poly contact; g1 pad -> g2 pad on Metal1 (over n's gap)
     h = R["Cnt.a"] / 2 + ec
@@ -323,7 +346,10 @@ def route(c: RowCell, g: _Geo, p: dict) -> None:
     c.rect("Metal1", x["g2"] - m, y["l"] - m, x["g2"] + m, y["h"] + h)
     # n: gate pad of the first inverter to the Via1 on the rail column
     hl = max(h, R["V1.a"] / 2 + R["V1.c"])
-    c.rect("Metal1", x["gn"] - m, y["gl"] - hl, x["R1"] + R["V1.a"] / 2 + R["V1.c1"], y["gl"] + hl)
+    if g.k1 == 2:     # the Via1 is left of the pad
+        c.rect("Metal1", x["R1a"] - R["V1.a"] / 2 - R["V1.c1"], y["gl"] - hl, xpn + m, y["gl"] + hl)
+    else:
+        c.rect("Metal1", x["gn"] - m, y["gl"] - hl, x["R1"] + R["V1.a"] / 2 + R["V1.c1"], y["gl"] + hl)
     # nb: drain column to the output inverter's gate pad
     c.rect("Metal1", x["nb"] - m, y["nb"] - m, x["gnb"] + m, y["nb"] + m)
     c.m1_span = (lo, hi)
@@ -352,16 +378,17 @@ def add_pins(c: RowCell, g: _Geo, p: dict) -> None:
     c.label("S", "Metal1", box, "INPUT")
 
 
-def mux2tg1(*, name: str, nf: int = 1, tg: dict | None = None, out: dict | None = None) -> RowCell:
+def mux2tg1(*, name: str, nf: int = 1, k1: int = 1, tg: dict | None = None,
+            out: dict | None = None) -> RowCell:
     """X = S ? A1 : A0, compact transmission-gate mux; nf output fingers (drive 1, 2, 4).
 
     nf >= 2 adds output fingers (X | gate | rail | gate | X ...) joined by a poly strap;
-    the TG, the select inverter and the first inverter stay as in the x1 (bench/mux_sizing.py:
-    one first-inverter finger is the best area x delay at 11 and 13 sites).
+    k1 = 2 draws two first-inverter fingers around a shared nb drain (bench/mux_sizing.py:
+    the x2 and x4 take it). The TG and the select inverter stay as in the x1.
     """
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
-    c, g, p = place(name, tg or TG, out or OUT, nf)
+    c, g, p = place(name, tg or TG, out or OUT, nf, k1)
     route(c, g, p)
     add_pins(c, g, p)
     return c
