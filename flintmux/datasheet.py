@@ -24,6 +24,8 @@ from .tech import kit_file
 SLEW_NS = 0.05      # datasheet point: 50 ps input slew (20-80 %) ...
 LOAD_PF = 0.010     # ... and 10 fF load, the kit comparison point of FLOW_NOTES
 CORNERS = (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))
+NAT_SLEW_NS = 0.100  # natural-load point (issue 13): 100 ps slew ...
+NAT_UNIT_PF = 0.010  # ... and 10 fF per unit of drive (x1 10 fF, x2 20 fF, x4 40 fF, x16 160 fF)
 # our pin -> kit pin, per kit family
 KIT_PINS = {"einvn": {"Y": "Z"}, "ebufn": {"Y": "Z"}, "mux2": {}, "dlhq": {}}
 
@@ -185,6 +187,38 @@ def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:
         else:
             out.append(f"| {peer} | {float(kc.attrs['area']):.2f} | (building block of the kit "
                        f"serialiser; see reports/thesis_detff.md) | - | - |")
+    out.append("")
+    if first and not spec.sequential:
+        out += _natural_section(spec, lib, kit, area, first)
+    return out
+
+
+def _natural_section(spec: CellSpec, lib: L.Group, kit: L.Group, area: float, arc) -> list[str]:
+    """Area x delay at the natural load against every kit cell of the peer's family."""
+    m = re.search(r"_(\d+)$", spec.name)
+    drive = int(m.group(1)) if m else 1
+    load = NAT_UNIT_PF * drive
+    o, r, tt = arc
+    fam = re.sub(r"_\d+$", "", spec.kit_peer[0])
+    pmap = KIT_PINS.get(re.sub(r"^sg13g2_", "", fam), {})
+
+    def mean(lb, cell, oo, rr):
+        v = [L.delay(lb, cell, oo, rr, k, NAT_SLEW_NS, load, tt) for k in ("cell_rise", "cell_fall")]
+        return None if None in v else 500 * (v[0] + v[1])
+    rows = [(spec.name, area, mean(lib, spec.name, o, r))]
+    for kc in kit.sub("cell"):
+        if re.fullmatch(rf"{re.escape(fam)}_\d+", kc.name):
+            rows.append((kc.name, float(kc.attrs["area"]), mean(kit, kc.name, pmap.get(o, o), pmap.get(r, r))))
+    kits = [a * d for n, a, d in rows[1:] if d is not None]
+    best = min(kits) if kits else None
+    out = [f"## At the natural load ({NAT_SLEW_NS * 1000:.0f} ps slew, {load * 1000:.0f} fF = "
+           f"{NAT_UNIT_PF * 1000:.0f} fF x drive {drive}; typ, Liberty)", "",
+           f"Delay = mean of {r} -> {o} rise and fall. Ratio = area x delay / the best kit cell of the family.", "",
+           "| cell | area um2 | delay ps | area x delay | ratio |", "|---|---|---|---|---|"]
+    for n, a, d in rows:
+        ratio = f"{a * d / best:.2f}" if best and d is not None else "-"
+        out.append(f"| {n} | {a:.2f} | {'-' if d is None else f'{d:.1f}'} | "
+                   f"{'-' if d is None else f'{a * d:.0f}'} | {ratio} |")
     out.append("")
     return out
 

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 23.5872;
-    cell_leakage_power : 581.6;
+    area : 25.4016;
+    cell_leakage_power : 613.2;
     leakage_power () {
-      value : 857.4;
+      value : 898.8;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 719.1;
+      value : 760.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 854.7;
+      value : 896;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 358.8;
+      value : 380.6;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 394.2;
+      value : 416.1;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 718.8;
+      value : 760.1;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 391.5;
+      value : 413.3;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 358.5;
+      value : 380.3;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07409, 0.08533, 0.1151, 0.1859, 0.343", \
-            "0.1069, 0.1182, 0.1479, 0.2188, 0.3753", \
-            "0.1792, 0.1932, 0.2256, 0.2965, 0.454", \
-            "0.3118, 0.3315, 0.3778, 0.4543, 0.6102", \
-            "0.4114, 0.4342, 0.4915, 0.5817, 0.7402" \
+            "0.06613, 0.07584, 0.1039, 0.1743, 0.3314", \
+            "0.09832, 0.1081, 0.1361, 0.2065, 0.3623", \
+            "0.1621, 0.1751, 0.2052, 0.2754, 0.433", \
+            "0.2688, 0.2882, 0.3324, 0.407, 0.5636", \
+            "0.3428, 0.3657, 0.4214, 0.5089, 0.6686" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01752, 0.02677, 0.06207, 0.1628, 0.3931", \
-            "0.01786, 0.0271, 0.06221, 0.1629, 0.3935", \
-            "0.02838, 0.03715, 0.06757, 0.164, 0.3933", \
-            "0.05783, 0.06838, 0.09748, 0.1773, 0.3975", \
-            "0.0849, 0.09624, 0.1305, 0.203, 0.4082" \
+            "0.01392, 0.02276, 0.05904, 0.1608, 0.3913", \
+            "0.01452, 0.02323, 0.05921, 0.161, 0.3915", \
+            "0.02472, 0.03277, 0.06339, 0.1619, 0.3917", \
+            "0.05027, 0.06114, 0.08965, 0.1723, 0.3947", \
+            "0.07266, 0.0851, 0.1193, 0.1941, 0.4053" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0806, 0.09183, 0.1197, 0.1805, 0.3124", \
-            "0.1101, 0.1213, 0.1491, 0.21, 0.3419", \
-            "0.1786, 0.192, 0.2226, 0.2843, 0.4166", \
-            "0.295, 0.3133, 0.3558, 0.4248, 0.557", \
-            "0.3724, 0.3936, 0.4458, 0.5273, 0.6641" \
+            "0.07143, 0.08103, 0.1064, 0.166, 0.2977", \
+            "0.101, 0.1106, 0.136, 0.1956, 0.3266", \
+            "0.163, 0.175, 0.2029, 0.2631, 0.3954", \
+            "0.2666, 0.2841, 0.3236, 0.3894, 0.5212", \
+            "0.3373, 0.3583, 0.4081, 0.4856, 0.6221" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01842, 0.02664, 0.055, 0.1335, 0.3156", \
-            "0.01852, 0.02683, 0.05517, 0.1337, 0.3157", \
-            "0.02868, 0.0363, 0.06139, 0.136, 0.3161", \
-            "0.0581, 0.06658, 0.09058, 0.1529, 0.3227", \
-            "0.08496, 0.09416, 0.1215, 0.1792, 0.3369" \
+            "0.01403, 0.02175, 0.05033, 0.1302, 0.313", \
+            "0.01436, 0.02208, 0.05046, 0.1303, 0.3136", \
+            "0.02369, 0.03073, 0.05558, 0.132, 0.3138", \
+            "0.0485, 0.05709, 0.08017, 0.1447, 0.3184", \
+            "0.07071, 0.08068, 0.1076, 0.1669, 0.3309" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07732, 0.08855, 0.1183, 0.1892, 0.3464", \
-            "0.1085, 0.1198, 0.1494, 0.2204, 0.377", \
-            "0.1806, 0.1946, 0.227, 0.2979, 0.4554", \
-            "0.3129, 0.3327, 0.3789, 0.4554, 0.6114", \
-            "0.4124, 0.4352, 0.4925, 0.5827, 0.7413" \
+            "0.06897, 0.07868, 0.1067, 0.1771, 0.3343", \
+            "0.09946, 0.1092, 0.1372, 0.2077, 0.3635", \
+            "0.1629, 0.1758, 0.206, 0.2762, 0.4337", \
+            "0.2692, 0.2886, 0.3327, 0.4073, 0.5639", \
+            "0.343, 0.3658, 0.4216, 0.509, 0.6688" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0175, 0.02677, 0.06206, 0.1628, 0.3931", \
-            "0.01781, 0.02708, 0.06224, 0.1628, 0.3935", \
-            "0.02826, 0.03701, 0.06749, 0.1641, 0.3933", \
-            "0.05777, 0.06831, 0.09743, 0.1774, 0.3976", \
-            "0.08491, 0.0962, 0.1304, 0.203, 0.4083" \
+            "0.01391, 0.02277, 0.05904, 0.1608, 0.3913", \
+            "0.01448, 0.02323, 0.05923, 0.161, 0.3914", \
+            "0.02464, 0.0327, 0.06335, 0.1618, 0.3917", \
+            "0.05027, 0.0611, 0.08961, 0.1722, 0.3947", \
+            "0.07267, 0.08505, 0.1193, 0.1941, 0.4053" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07804, 0.08928, 0.1171, 0.1779, 0.3095", \
-            "0.1094, 0.1206, 0.1484, 0.2093, 0.3413", \
-            "0.1785, 0.1919, 0.2225, 0.2844, 0.4167", \
-            "0.2953, 0.3136, 0.3561, 0.4251, 0.5575", \
-            "0.3729, 0.394, 0.4462, 0.5277, 0.6646" \
+            "0.06774, 0.07734, 0.1027, 0.1622, 0.2939", \
+            "0.09922, 0.1088, 0.1342, 0.1938, 0.3248", \
+            "0.1615, 0.1736, 0.2015, 0.2618, 0.394", \
+            "0.2657, 0.2832, 0.3227, 0.3885, 0.5203", \
+            "0.3366, 0.3576, 0.4074, 0.4849, 0.6213" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01839, 0.02664, 0.05499, 0.1335, 0.3156", \
-            "0.01851, 0.02684, 0.05512, 0.1337, 0.3157", \
-            "0.02878, 0.0364, 0.06148, 0.1361, 0.3161", \
-            "0.05812, 0.0666, 0.09065, 0.1529, 0.3229", \
-            "0.085, 0.09418, 0.1215, 0.179, 0.3372" \
+            "0.01398, 0.02172, 0.05031, 0.1302, 0.313", \
+            "0.01438, 0.02209, 0.05054, 0.1304, 0.3136", \
+            "0.0238, 0.03084, 0.05576, 0.1321, 0.3138", \
+            "0.04852, 0.05711, 0.0802, 0.1447, 0.3185", \
+            "0.07072, 0.08063, 0.1076, 0.1668, 0.331" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09842, 0.1096, 0.1394, 0.2102, 0.3676", \
-            "0.1287, 0.14, 0.1699, 0.2413, 0.3994", \
-            "0.1745, 0.1858, 0.2156, 0.287, 0.447", \
-            "0.2558, 0.2671, 0.297, 0.3683, 0.5274", \
-            "0.3142, 0.3257, 0.3556, 0.4268, 0.5855" \
+            "0.09072, 0.1004, 0.1285, 0.1989, 0.3561", \
+            "0.1216, 0.1313, 0.1595, 0.2305, 0.3886", \
+            "0.1684, 0.1781, 0.2063, 0.2773, 0.4375", \
+            "0.2518, 0.2616, 0.2898, 0.3606, 0.5192", \
+            "0.3121, 0.3222, 0.3504, 0.4211, 0.5797" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01755, 0.02677, 0.06206, 0.1628, 0.3931", \
-            "0.01749, 0.02679, 0.06212, 0.163, 0.3933", \
-            "0.01751, 0.02679, 0.06217, 0.163, 0.3933", \
-            "0.01802, 0.02727, 0.06233, 0.163, 0.3934", \
-            "0.01864, 0.02779, 0.0626, 0.163, 0.3936" \
+            "0.01394, 0.02276, 0.05904, 0.1608, 0.3913", \
+            "0.01385, 0.02281, 0.05908, 0.1609, 0.3916", \
+            "0.01392, 0.02284, 0.05913, 0.1609, 0.3916", \
+            "0.01453, 0.02328, 0.05924, 0.161, 0.3917", \
+            "0.01543, 0.02398, 0.05951, 0.1611, 0.3917" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1062, 0.1174, 0.1453, 0.2061, 0.3382", \
-            "0.1359, 0.1472, 0.1751, 0.2361, 0.3681", \
-            "0.1803, 0.1915, 0.2194, 0.2806, 0.4146", \
-            "0.2546, 0.2658, 0.2938, 0.355, 0.4886", \
-            "0.3054, 0.3167, 0.3448, 0.4059, 0.5392" \
+            "0.0969, 0.1065, 0.1319, 0.1914, 0.3233", \
+            "0.127, 0.1366, 0.1621, 0.2221, 0.3547", \
+            "0.1725, 0.1821, 0.2076, 0.2677, 0.4023", \
+            "0.2492, 0.2589, 0.2844, 0.3444, 0.4781", \
+            "0.302, 0.3118, 0.3374, 0.3973, 0.5304" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01841, 0.02664, 0.05499, 0.1335, 0.3156", \
-            "0.0184, 0.02672, 0.0551, 0.1337, 0.3157", \
-            "0.0184, 0.02672, 0.05513, 0.1336, 0.3157", \
-            "0.01871, 0.02697, 0.0552, 0.1338, 0.316", \
-            "0.01908, 0.02735, 0.05551, 0.1339, 0.3157" \
+            "0.01408, 0.02176, 0.05033, 0.1302, 0.313", \
+            "0.01403, 0.02182, 0.05037, 0.1303, 0.3136", \
+            "0.01408, 0.02185, 0.05046, 0.1304, 0.3135", \
+            "0.01451, 0.0222, 0.05058, 0.1303, 0.3135", \
+            "0.01516, 0.02271, 0.05087, 0.1304, 0.3135" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.08206, 0.0933, 0.123, 0.1938, 0.3511", \
-            "0.1094, 0.1206, 0.1504, 0.2217, 0.3795", \
-            "0.1512, 0.1627, 0.1927, 0.2638, 0.4227", \
-            "0.2279, 0.2406, 0.2716, 0.3426, 0.5008", \
-            "0.2826, 0.2967, 0.3296, 0.4007, 0.5584" \
+            "0.07633, 0.08604, 0.1141, 0.1844, 0.3415", \
+            "0.1056, 0.1153, 0.1434, 0.2142, 0.372", \
+            "0.1549, 0.1651, 0.1934, 0.2641, 0.4228", \
+            "0.2414, 0.2536, 0.2833, 0.3538, 0.5116", \
+            "0.3019, 0.3159, 0.3479, 0.4183, 0.5759" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01748, 0.02674, 0.06206, 0.1628, 0.3932", \
-            "0.0175, 0.02686, 0.06219, 0.1629, 0.3935", \
-            "0.01863, 0.02777, 0.06258, 0.1631, 0.3932", \
-            "0.023, 0.03182, 0.06454, 0.1634, 0.3934", \
-            "0.02805, 0.03706, 0.06786, 0.1644, 0.3937" \
+            "0.01386, 0.02271, 0.05903, 0.1608, 0.3913", \
+            "0.01392, 0.02284, 0.05912, 0.1608, 0.3916", \
+            "0.01591, 0.0244, 0.05959, 0.161, 0.3914", \
+            "0.02181, 0.03004, 0.0622, 0.1616, 0.3916", \
+            "0.02708, 0.03591, 0.0658, 0.1625, 0.3919" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.08278, 0.09403, 0.1219, 0.1827, 0.3147", \
-            "0.1094, 0.1207, 0.1486, 0.2099, 0.3421", \
-            "0.1512, 0.1626, 0.1906, 0.2517, 0.3852", \
-            "0.2333, 0.2454, 0.2743, 0.3357, 0.4686", \
-            "0.2948, 0.3081, 0.3388, 0.4008, 0.5333" \
+            "0.07437, 0.08398, 0.1094, 0.1688, 0.3006", \
+            "0.1037, 0.1133, 0.1387, 0.1987, 0.3314", \
+            "0.1532, 0.1631, 0.1887, 0.2486, 0.3818", \
+            "0.246, 0.2574, 0.2846, 0.3448, 0.4772", \
+            "0.3139, 0.3268, 0.3562, 0.417, 0.549" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01841, 0.02662, 0.05499, 0.1335, 0.3155", \
-            "0.01841, 0.02672, 0.05508, 0.1337, 0.3157", \
-            "0.01895, 0.02718, 0.05538, 0.1338, 0.3157", \
-            "0.02274, 0.0306, 0.05744, 0.1345, 0.3158", \
-            "0.02786, 0.03569, 0.06121, 0.136, 0.3163" \
+            "0.01402, 0.02171, 0.0503, 0.1302, 0.313", \
+            "0.01404, 0.02182, 0.05045, 0.1303, 0.3135", \
+            "0.01535, 0.02289, 0.05094, 0.1303, 0.3133", \
+            "0.02093, 0.02807, 0.05405, 0.1315, 0.3136", \
+            "0.02628, 0.03363, 0.05806, 0.1331, 0.3141" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09842, 0.1096, 0.1394, 0.2102, 0.3676", \
-            "0.1287, 0.14, 0.1699, 0.2413, 0.3994", \
-            "0.1745, 0.1858, 0.2156, 0.287, 0.447", \
-            "0.2558, 0.2671, 0.297, 0.3683, 0.5274", \
-            "0.3142, 0.3257, 0.3556, 0.4268, 0.5855" \
+            "0.09072, 0.1004, 0.1285, 0.1989, 0.3561", \
+            "0.1216, 0.1313, 0.1595, 0.2305, 0.3886", \
+            "0.1684, 0.1781, 0.2063, 0.2773, 0.4375", \
+            "0.2518, 0.2616, 0.2898, 0.3606, 0.5192", \
+            "0.3121, 0.3222, 0.3504, 0.4211, 0.5797" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01755, 0.02677, 0.06206, 0.1628, 0.3932", \
-            "0.0175, 0.02686, 0.06219, 0.163, 0.3935", \
-            "0.01863, 0.02777, 0.06258, 0.1631, 0.3933", \
-            "0.023, 0.03182, 0.06454, 0.1634, 0.3934", \
-            "0.02805, 0.03706, 0.06786, 0.1644, 0.3937" \
+            "0.01394, 0.02276, 0.05904, 0.1608, 0.3913", \
+            "0.01392, 0.02284, 0.05912, 0.1609, 0.3916", \
+            "0.01591, 0.0244, 0.05959, 0.161, 0.3916", \
+            "0.02181, 0.03004, 0.0622, 0.1616, 0.3917", \
+            "0.02708, 0.03591, 0.0658, 0.1625, 0.3919" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1062, 0.1174, 0.1453, 0.2061, 0.3382", \
-            "0.1359, 0.1472, 0.1751, 0.2361, 0.3681", \
-            "0.1803, 0.1915, 0.2194, 0.2806, 0.4146", \
-            "0.2546, 0.2658, 0.2938, 0.355, 0.4886", \
-            "0.3054, 0.3167, 0.3448, 0.4059, 0.5392" \
+            "0.0969, 0.1065, 0.1319, 0.1914, 0.3233", \
+            "0.127, 0.1366, 0.1621, 0.2221, 0.3547", \
+            "0.1725, 0.1821, 0.2076, 0.2677, 0.4023", \
+            "0.2492, 0.2589, 0.2846, 0.3448, 0.4781", \
+            "0.3139, 0.3268, 0.3562, 0.417, 0.549" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01841, 0.02664, 0.05499, 0.1335, 0.3156", \
-            "0.01841, 0.02672, 0.0551, 0.1337, 0.3157", \
-            "0.01895, 0.02718, 0.05538, 0.1338, 0.3157", \
-            "0.02274, 0.0306, 0.05744, 0.1345, 0.316", \
-            "0.02786, 0.03569, 0.06121, 0.136, 0.3163" \
+            "0.01408, 0.02176, 0.05033, 0.1302, 0.313", \
+            "0.01404, 0.02182, 0.05045, 0.1303, 0.3136", \
+            "0.01535, 0.02289, 0.05094, 0.1304, 0.3135", \
+            "0.02093, 0.02807, 0.05405, 0.1315, 0.3136", \
+            "0.02628, 0.03363, 0.05806, 0.1331, 0.3141" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01667, 0.01707, 0.0183, 0.01918, 0.0196", \
-            "0.01663, 0.0168, 0.01754, 0.01846, 0.019", \
-            "0.02052, 0.01937, 0.01915, 0.01973, 0.02081", \
-            "0.0398, 0.03516, 0.03145, 0.03019, 0.03016", \
-            "0.06456, 0.05785, 0.05017, 0.04678, 0.04553" \
+            "0.01467, 0.01559, 0.01688, 0.0177, 0.01834", \
+            "0.01509, 0.01552, 0.01631, 0.01718, 0.01776", \
+            "0.0204, 0.01967, 0.01973, 0.02041, 0.02133", \
+            "0.04585, 0.04219, 0.03946, 0.03865, 0.03875", \
+            "0.07898, 0.07342, 0.06757, 0.06496, 0.06412" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03453, 0.03497, 0.03635, 0.03716, 0.03591", \
-            "0.03452, 0.03474, 0.03592, 0.03666, 0.03657", \
-            "0.03857, 0.03717, 0.03717, 0.03798, 0.03886", \
-            "0.05809, 0.05316, 0.04913, 0.04826, 0.04846", \
-            "0.08279, 0.07604, 0.06769, 0.06462, 0.06386" \
+            "0.03656, 0.03744, 0.03894, 0.03958, 0.03988", \
+            "0.03681, 0.03738, 0.03882, 0.03934, 0.03919", \
+            "0.04184, 0.04113, 0.04156, 0.04249, 0.04332", \
+            "0.06697, 0.06315, 0.06055, 0.06024, 0.06068", \
+            "0.1001, 0.09445, 0.08841, 0.08635, 0.08605" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02001, 0.02045, 0.02179, 0.02261, 0.023", \
-            "0.01995, 0.02019, 0.0212, 0.02186, 0.02235", \
-            "0.02385, 0.02271, 0.02251, 0.0231, 0.02419", \
-            "0.04314, 0.03851, 0.0348, 0.03355, 0.03352", \
-            "0.06791, 0.0612, 0.05353, 0.05014, 0.04888" \
+            "0.01845, 0.01905, 0.02032, 0.02113, 0.0216", \
+            "0.01855, 0.01885, 0.01977, 0.02063, 0.0212", \
+            "0.02387, 0.02316, 0.02322, 0.0239, 0.02484", \
+            "0.04934, 0.04568, 0.04295, 0.04215, 0.04225", \
+            "0.08248, 0.07692, 0.07106, 0.06845, 0.06761" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03125, 0.03159, 0.03305, 0.0337, 0.03399", \
-            "0.03116, 0.03137, 0.03252, 0.03332, 0.03326", \
-            "0.03522, 0.03381, 0.0338, 0.03461, 0.03549", \
-            "0.05474, 0.0498, 0.04577, 0.0449, 0.0451", \
-            "0.07944, 0.07269, 0.06433, 0.06126, 0.0605" \
+            "0.03307, 0.034, 0.03547, 0.03598, 0.03854", \
+            "0.03327, 0.03383, 0.03531, 0.03585, 0.03548", \
+            "0.03834, 0.03762, 0.03804, 0.03896, 0.03977", \
+            "0.06346, 0.05965, 0.05704, 0.05673, 0.05718", \
+            "0.09657, 0.09095, 0.08491, 0.08286, 0.08253" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01958, 0.01995, 0.02115, 0.02197, 0.02266", \
-            "0.01938, 0.01971, 0.021, 0.02204, 0.02211", \
-            "0.02082, 0.02121, 0.02242, 0.02344, 0.02412", \
-            "0.02937, 0.02965, 0.03073, 0.03165, 0.03111", \
-            "0.04191, 0.04207, 0.04306, 0.04401, 0.04386" \
+            "0.01752, 0.01842, 0.01976, 0.02047, 0.02094", \
+            "0.01753, 0.01825, 0.01933, 0.02022, 0.02094", \
+            "0.01898, 0.01965, 0.02097, 0.02194, 0.02176", \
+            "0.02756, 0.0281, 0.02931, 0.03019, 0.02985", \
+            "0.04021, 0.0406, 0.0417, 0.04264, 0.04282" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04424, 0.04463, 0.04584, 0.04671, 0.0457", \
-            "0.04424, 0.0447, 0.04575, 0.04679, 0.04758", \
-            "0.04587, 0.04627, 0.0476, 0.04864, 0.04845", \
-            "0.05459, 0.05487, 0.05614, 0.0571, 0.0574", \
-            "0.06719, 0.06736, 0.06854, 0.06946, 0.06981" \
+            "0.04649, 0.04714, 0.0485, 0.0491, 0.0499", \
+            "0.04627, 0.04715, 0.04893, 0.04941, 0.04949", \
+            "0.04789, 0.04875, 0.05019, 0.051, 0.05092", \
+            "0.05662, 0.05735, 0.05873, 0.05972, 0.05995", \
+            "0.06933, 0.06989, 0.07122, 0.07223, 0.07184" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03089, 0.03064, 0.03238, 0.03327, 0.03501", \
-            "0.03074, 0.03109, 0.03258, 0.03288, 0.03361", \
-            "0.03257, 0.03274, 0.03371, 0.03464, 0.03465", \
-            "0.04276, 0.0423, 0.04276, 0.04364, 0.04404", \
-            "0.05736, 0.0563, 0.0562, 0.05688, 0.05735" \
+            "0.02938, 0.0299, 0.03132, 0.03207, 0.03215", \
+            "0.02893, 0.02954, 0.03024, 0.03136, 0.03275", \
+            "0.03089, 0.03121, 0.03231, 0.03303, 0.03413", \
+            "0.04199, 0.04161, 0.04215, 0.04306, 0.04344", \
+            "0.0577, 0.05679, 0.05682, 0.05756, 0.058" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02894, 0.02934, 0.03078, 0.03147, 0.03184", \
-            "0.02855, 0.02893, 0.03009, 0.03092, 0.03049", \
-            "0.03022, 0.03041, 0.03162, 0.03256, 0.03278", \
-            "0.0403, 0.03981, 0.04051, 0.0415, 0.04183", \
-            "0.05502, 0.05377, 0.05389, 0.05475, 0.05529" \
+            "0.03076, 0.0319, 0.03333, 0.03403, 0.03441", \
+            "0.03053, 0.03138, 0.03303, 0.03319, 0.0335", \
+            "0.03234, 0.03286, 0.03418, 0.03509, 0.03467", \
+            "0.0433, 0.04302, 0.04381, 0.04481, 0.04539", \
+            "0.05901, 0.05802, 0.05829, 0.05922, 0.06005" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02524, 0.0253, 0.02676, 0.02762, 0.02883", \
-            "0.02506, 0.0254, 0.02679, 0.02746, 0.02786", \
-            "0.0267, 0.02698, 0.02806, 0.02904, 0.02939", \
-            "0.03606, 0.03598, 0.03675, 0.03764, 0.03758", \
-            "0.04963, 0.04918, 0.04963, 0.05045, 0.0506" \
+            "0.02345, 0.02416, 0.02554, 0.02627, 0.02654", \
+            "0.02323, 0.0239, 0.02479, 0.02579, 0.02685", \
+            "0.02494, 0.02543, 0.02664, 0.02748, 0.02794", \
+            "0.03478, 0.03486, 0.03573, 0.03662, 0.03664", \
+            "0.04896, 0.04869, 0.04926, 0.0501, 0.05041" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03659, 0.03699, 0.03831, 0.03909, 0.03877", \
-            "0.0364, 0.03681, 0.03792, 0.03886, 0.03903", \
-            "0.03804, 0.03834, 0.03961, 0.0406, 0.04061", \
-            "0.04745, 0.04734, 0.04832, 0.0493, 0.04961", \
-            "0.0611, 0.06056, 0.06121, 0.0621, 0.06255" \
+            "0.03863, 0.03952, 0.04091, 0.04157, 0.04216", \
+            "0.0384, 0.03927, 0.04098, 0.0413, 0.0415", \
+            "0.04012, 0.04081, 0.04218, 0.04304, 0.0428", \
+            "0.04996, 0.05018, 0.05127, 0.05227, 0.05267", \
+            "0.06417, 0.06395, 0.06475, 0.06572, 0.06594" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006218;
-      rise_capacitance : 0.006218;
-      rise_capacitance_range (0.002189, 0.01025);
-      fall_capacitance : 0.006218;
-      fall_capacitance_range (0.002189, 0.01025);
+      capacitance : 0.007516;
+      rise_capacitance : 0.007516;
+      rise_capacitance_range (0.002187, 0.01285);
+      fall_capacitance : 0.007516;
+      fall_capacitance_range (0.002187, 0.01284);
       internal_power () {
         rise_power (scalar) {
           values ("-0.0006807");
@@ -486,34 +486,34 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006504;
-      rise_capacitance : 0.006504;
-      rise_capacitance_range (0.002297, 0.01071);
-      fall_capacitance : 0.006504;
-      fall_capacitance_range (0.002297, 0.01071);
+      capacitance : 0.007483;
+      rise_capacitance : 0.007483;
+      rise_capacitance_range (0.002213, 0.01275);
+      fall_capacitance : 0.007483;
+      fall_capacitance_range (0.002213, 0.01275);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002107");
+          values ("-0.001985");
         }
         fall_power (scalar) {
-          values ("0.002107");
+          values ("0.001985");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006854;
-      rise_capacitance : 0.006854;
-      rise_capacitance_range (0.005643, 0.008061);
-      fall_capacitance : 0.006855;
-      fall_capacitance_range (0.005644, 0.008062);
+      capacitance : 0.006857;
+      rise_capacitance : 0.006856;
+      rise_capacitance_range (0.005641, 0.008067);
+      fall_capacitance : 0.006857;
+      fall_capacitance_range (0.005642, 0.008068);
       internal_power () {
         rise_power (scalar) {
           values ("-0.0016");
         }
         fall_power (scalar) {
-          values ("0.01195");
+          values ("0.01196");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 23.5872;
-    cell_leakage_power : 1949;
+    area : 25.4016;
+    cell_leakage_power : 2127;
     leakage_power () {
-      value : 2527;
+      value : 2611;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2785;
+      value : 2869;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2431;
+      value : 2516;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1469;
+      value : 1739;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1207;
+      value : 1478;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2690;
+      value : 2774;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1112;
+      value : 1383;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1374;
+      value : 1644;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1737, 0.1997, 0.2703, 0.4442, 0.8335", \
-            "0.2071, 0.233, 0.3037, 0.477, 0.8655", \
-            "0.3174, 0.3434, 0.414, 0.5882, 0.977", \
-            "0.6083, 0.6483, 0.7316, 0.9053, 1.292", \
-            "0.8323, 0.8847, 0.9904, 1.17, 1.554" \
+            "0.1552, 0.1777, 0.2456, 0.4187, 0.8078", \
+            "0.1869, 0.2095, 0.2773, 0.4502, 0.8386", \
+            "0.2963, 0.3192, 0.3869, 0.5598, 0.9484", \
+            "0.5619, 0.5983, 0.6755, 0.8477, 1.235", \
+            "0.7594, 0.8086, 0.9064, 1.081, 1.466" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04005, 0.06142, 0.1472, 0.3917, 0.9474", \
-            "0.04012, 0.06162, 0.1475, 0.3919, 0.9473", \
-            "0.04194, 0.06265, 0.1477, 0.3919, 0.9473", \
-            "0.0847, 0.1038, 0.1703, 0.3975, 0.9484", \
-            "0.1285, 0.1518, 0.2124, 0.4137, 0.9537" \
+            "0.03144, 0.05272, 0.1413, 0.3874, 0.9433", \
+            "0.03158, 0.05286, 0.1415, 0.3876, 0.9432", \
+            "0.03461, 0.05456, 0.1418, 0.3875, 0.9432", \
+            "0.073, 0.09066, 0.1583, 0.3916, 0.9444", \
+            "0.1117, 0.1338, 0.1926, 0.4023, 0.9483" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1893, 0.2162, 0.2834, 0.4341, 0.7662", \
-            "0.2174, 0.2441, 0.3111, 0.4606, 0.7915", \
-            "0.3226, 0.3493, 0.4164, 0.5675, 0.8985", \
-            "0.6063, 0.6437, 0.723, 0.8772, 1.207", \
-            "0.8166, 0.8645, 0.9621, 1.124, 1.453" \
+            "0.1671, 0.1899, 0.2516, 0.3997, 0.7313", \
+            "0.1941, 0.2168, 0.2785, 0.426, 0.7565", \
+            "0.2993, 0.3222, 0.384, 0.5325, 0.863", \
+            "0.5611, 0.5943, 0.6662, 0.8164, 1.146", \
+            "0.7538, 0.7977, 0.8861, 1.041, 1.369" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04331, 0.0628, 0.1315, 0.323, 0.7647", \
-            "0.04335, 0.06291, 0.1317, 0.323, 0.7646", \
-            "0.0442, 0.06355, 0.132, 0.3231, 0.7646", \
-            "0.08505, 0.102, 0.1578, 0.3335, 0.7671", \
-            "0.1286, 0.1479, 0.1988, 0.3551, 0.7759" \
+            "0.03267, 0.05126, 0.1209, 0.3154, 0.7582", \
+            "0.03274, 0.0514, 0.1211, 0.3157, 0.7582", \
+            "0.03477, 0.05262, 0.1215, 0.3157, 0.7581", \
+            "0.0704, 0.08587, 0.1417, 0.3234, 0.7605", \
+            "0.1079, 0.1258, 0.1747, 0.3375, 0.7664" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1831, 0.2091, 0.2798, 0.4537, 0.843", \
-            "0.2123, 0.2383, 0.3089, 0.4822, 0.8708", \
-            "0.3207, 0.3467, 0.4174, 0.5916, 0.9804", \
-            "0.6116, 0.6515, 0.7347, 0.9086, 1.296", \
-            "0.8356, 0.8879, 0.9935, 1.173, 1.558" \
+            "0.1633, 0.1859, 0.2537, 0.4268, 0.816", \
+            "0.191, 0.2135, 0.2813, 0.4543, 0.8427", \
+            "0.2983, 0.3212, 0.3888, 0.5619, 0.9504", \
+            "0.5631, 0.5995, 0.6766, 0.8489, 1.236", \
+            "0.76, 0.8093, 0.907, 1.082, 1.467" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04003, 0.06142, 0.1472, 0.3917, 0.9472", \
-            "0.04018, 0.06159, 0.1473, 0.392, 0.9473", \
-            "0.04168, 0.06257, 0.1477, 0.3919, 0.9474", \
-            "0.08433, 0.1035, 0.17, 0.3976, 0.9486", \
-            "0.1282, 0.1516, 0.2122, 0.4141, 0.9541" \
+            "0.03147, 0.05277, 0.1413, 0.3874, 0.9432", \
+            "0.0316, 0.05286, 0.1415, 0.3878, 0.9432", \
+            "0.03448, 0.05448, 0.1418, 0.3875, 0.9433", \
+            "0.07288, 0.09054, 0.1583, 0.3916, 0.9444", \
+            "0.1117, 0.1338, 0.1926, 0.4023, 0.9483" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1802, 0.2072, 0.2744, 0.4251, 0.7568", \
-            "0.2133, 0.24, 0.307, 0.4565, 0.7874", \
-            "0.3214, 0.348, 0.4152, 0.5662, 0.8973", \
-            "0.6061, 0.6436, 0.7231, 0.8775, 1.208", \
-            "0.817, 0.8649, 0.9626, 1.125, 1.454" \
+            "0.1554, 0.1782, 0.2399, 0.3882, 0.7194", \
+            "0.1874, 0.2102, 0.2718, 0.4192, 0.7495", \
+            "0.2954, 0.3183, 0.3801, 0.5286, 0.8591", \
+            "0.5572, 0.5906, 0.6626, 0.8128, 1.143", \
+            "0.7502, 0.7942, 0.8827, 1.038, 1.366" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0433, 0.06276, 0.1315, 0.3229, 0.7647", \
-            "0.04334, 0.06289, 0.1316, 0.3232, 0.7646", \
-            "0.04425, 0.06354, 0.132, 0.323, 0.7646", \
-            "0.08529, 0.1022, 0.1582, 0.3341, 0.7674", \
-            "0.1287, 0.1481, 0.1991, 0.3555, 0.7765" \
+            "0.03262, 0.05121, 0.1209, 0.3154, 0.758", \
+            "0.03268, 0.05132, 0.1212, 0.3158, 0.7582", \
+            "0.03501, 0.05272, 0.1215, 0.3158, 0.7582", \
+            "0.07071, 0.0862, 0.1421, 0.3236, 0.7605", \
+            "0.1081, 0.126, 0.175, 0.3377, 0.7665" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2313, 0.2572, 0.3279, 0.5017, 0.8914", \
-            "0.2666, 0.2926, 0.3634, 0.5376, 0.9261", \
-            "0.3594, 0.3854, 0.4565, 0.6322, 1.021", \
-            "0.5456, 0.5717, 0.6426, 0.8176, 1.206", \
-            "0.6845, 0.7106, 0.7815, 0.9565, 1.345" \
+            "0.2124, 0.2349, 0.3027, 0.4757, 0.8654", \
+            "0.2478, 0.2704, 0.3383, 0.5118, 0.9001", \
+            "0.3421, 0.3647, 0.4328, 0.6079, 0.9962", \
+            "0.5312, 0.5538, 0.6218, 0.7965, 1.185", \
+            "0.6735, 0.6963, 0.7643, 0.9387, 1.327" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04006, 0.06144, 0.1472, 0.3917, 0.9474", \
-            "0.0401, 0.06152, 0.1474, 0.3919, 0.9473", \
-            "0.04017, 0.06158, 0.1475, 0.3918, 0.9474", \
-            "0.04024, 0.06156, 0.1475, 0.3918, 0.9474", \
-            "0.04104, 0.0622, 0.1477, 0.392, 0.9474" \
+            "0.03147, 0.05277, 0.1413, 0.3874, 0.9433", \
+            "0.03155, 0.05282, 0.1415, 0.3877, 0.9432", \
+            "0.0315, 0.0529, 0.1414, 0.3877, 0.9433", \
+            "0.03184, 0.05307, 0.1415, 0.3875, 0.9433", \
+            "0.03275, 0.05364, 0.1416, 0.3876, 0.9434" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2497, 0.2767, 0.3438, 0.4943, 0.8262", \
-            "0.2843, 0.3111, 0.3783, 0.5296, 0.8605", \
-            "0.378, 0.4048, 0.4723, 0.6241, 0.955", \
-            "0.5595, 0.5863, 0.6536, 0.8053, 1.136", \
-            "0.6879, 0.7147, 0.7821, 0.9336, 1.265" \
+            "0.2268, 0.2496, 0.3113, 0.4593, 0.7907", \
+            "0.2612, 0.284, 0.3459, 0.4946, 0.8249", \
+            "0.3563, 0.3791, 0.4411, 0.5905, 0.9209", \
+            "0.5414, 0.5642, 0.6261, 0.7757, 1.106", \
+            "0.6735, 0.6964, 0.7584, 0.9078, 1.238" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04331, 0.0628, 0.1315, 0.3229, 0.7646", \
-            "0.04338, 0.06288, 0.1318, 0.3233, 0.7647", \
-            "0.04339, 0.06291, 0.1318, 0.323, 0.7646", \
-            "0.04346, 0.063, 0.1317, 0.3233, 0.7646", \
-            "0.04379, 0.06324, 0.1319, 0.3231, 0.7647" \
+            "0.03269, 0.05127, 0.1209, 0.3154, 0.7582", \
+            "0.03274, 0.05137, 0.1211, 0.3154, 0.7579", \
+            "0.03276, 0.05134, 0.1212, 0.3157, 0.7582", \
+            "0.03302, 0.0516, 0.1212, 0.3156, 0.758", \
+            "0.03361, 0.05205, 0.1214, 0.3156, 0.7582" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1895, 0.2164, 0.287, 0.4605, 0.8497", \
-            "0.2245, 0.2505, 0.3214, 0.4953, 0.8838", \
-            "0.311, 0.337, 0.4079, 0.5826, 0.9712", \
-            "0.4855, 0.5129, 0.5845, 0.759, 1.148", \
-            "0.6154, 0.6451, 0.7181, 0.8922, 1.28" \
+            "0.1757, 0.1982, 0.266, 0.4388, 0.8276", \
+            "0.2099, 0.2325, 0.3005, 0.4741, 0.8624", \
+            "0.3046, 0.3272, 0.3951, 0.5689, 0.9573", \
+            "0.5071, 0.5322, 0.6009, 0.7747, 1.163", \
+            "0.6541, 0.6829, 0.7537, 0.9268, 1.315" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03998, 0.06139, 0.1472, 0.3917, 0.9474", \
-            "0.0401, 0.06149, 0.1473, 0.392, 0.9474", \
-            "0.04062, 0.06179, 0.1474, 0.3919, 0.9475", \
-            "0.04557, 0.06582, 0.1489, 0.3922, 0.9475", \
-            "0.05277, 0.07214, 0.1516, 0.3926, 0.9474" \
+            "0.03134, 0.05267, 0.1413, 0.3874, 0.9433", \
+            "0.03139, 0.0528, 0.1415, 0.3876, 0.9434", \
+            "0.03214, 0.0532, 0.1415, 0.3878, 0.9432", \
+            "0.04078, 0.05972, 0.1436, 0.3881, 0.9432", \
+            "0.05091, 0.06888, 0.1471, 0.3888, 0.9434" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1896, 0.2163, 0.2834, 0.4338, 0.7655", \
-            "0.2243, 0.2511, 0.3182, 0.4679, 0.7987", \
-            "0.3074, 0.3342, 0.4015, 0.5529, 0.8838", \
-            "0.4835, 0.5109, 0.5788, 0.7303, 1.061", \
-            "0.6227, 0.6516, 0.7209, 0.8726, 1.203" \
+            "0.1682, 0.191, 0.2527, 0.4005, 0.732", \
+            "0.2033, 0.2262, 0.288, 0.4362, 0.7665", \
+            "0.2962, 0.319, 0.3808, 0.5297, 0.8601", \
+            "0.5005, 0.5248, 0.5879, 0.737, 1.067", \
+            "0.6567, 0.6839, 0.7495, 0.8988, 1.229" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04329, 0.06277, 0.1315, 0.323, 0.7646", \
-            "0.04334, 0.06285, 0.1317, 0.3233, 0.7647", \
-            "0.04355, 0.06299, 0.1318, 0.3233, 0.7646", \
-            "0.04653, 0.06548, 0.133, 0.3236, 0.7648", \
-            "0.05274, 0.07071, 0.1359, 0.3245, 0.7648" \
+            "0.0326, 0.05121, 0.1209, 0.3154, 0.758", \
+            "0.03265, 0.05121, 0.121, 0.3155, 0.7582", \
+            "0.03311, 0.05161, 0.1213, 0.3155, 0.758", \
+            "0.03951, 0.05666, 0.1236, 0.316, 0.7582", \
+            "0.04904, 0.06521, 0.1284, 0.3173, 0.7582" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2313, 0.2572, 0.3279, 0.5017, 0.8914", \
-            "0.2666, 0.2926, 0.3634, 0.5376, 0.9261", \
-            "0.3594, 0.3854, 0.4565, 0.6322, 1.021", \
-            "0.5456, 0.5717, 0.6426, 0.8176, 1.206", \
-            "0.6845, 0.7106, 0.7815, 0.9565, 1.345" \
+            "0.2124, 0.2349, 0.3027, 0.4757, 0.8654", \
+            "0.2478, 0.2704, 0.3383, 0.5118, 0.9001", \
+            "0.3421, 0.3647, 0.4328, 0.6079, 0.9962", \
+            "0.5312, 0.5538, 0.6218, 0.7965, 1.185", \
+            "0.6735, 0.6963, 0.7643, 0.9387, 1.327" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04006, 0.06144, 0.1472, 0.3917, 0.9474", \
-            "0.0401, 0.06152, 0.1474, 0.392, 0.9474", \
-            "0.04062, 0.06179, 0.1475, 0.3919, 0.9475", \
-            "0.04557, 0.06582, 0.1489, 0.3922, 0.9475", \
-            "0.05277, 0.07214, 0.1516, 0.3926, 0.9474" \
+            "0.03147, 0.05277, 0.1413, 0.3874, 0.9433", \
+            "0.03155, 0.05282, 0.1415, 0.3877, 0.9434", \
+            "0.03214, 0.0532, 0.1415, 0.3878, 0.9433", \
+            "0.04078, 0.05972, 0.1436, 0.3881, 0.9433", \
+            "0.05091, 0.06888, 0.1471, 0.3888, 0.9434" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2497, 0.2767, 0.3438, 0.4943, 0.8262", \
-            "0.2843, 0.3111, 0.3783, 0.5296, 0.8605", \
-            "0.378, 0.4048, 0.4723, 0.6241, 0.955", \
-            "0.5595, 0.5863, 0.6536, 0.8053, 1.136", \
-            "0.6879, 0.7147, 0.7821, 0.9336, 1.265" \
+            "0.2268, 0.2496, 0.3113, 0.4593, 0.7907", \
+            "0.2612, 0.284, 0.3459, 0.4946, 0.8249", \
+            "0.3563, 0.3791, 0.4411, 0.5905, 0.9209", \
+            "0.5414, 0.5642, 0.6261, 0.7757, 1.106", \
+            "0.6735, 0.6964, 0.7584, 0.9078, 1.238" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04331, 0.0628, 0.1315, 0.323, 0.7646", \
-            "0.04338, 0.06288, 0.1318, 0.3233, 0.7647", \
-            "0.04355, 0.06299, 0.1318, 0.3233, 0.7646", \
-            "0.04653, 0.06548, 0.133, 0.3236, 0.7648", \
-            "0.05274, 0.07071, 0.1359, 0.3245, 0.7648" \
+            "0.03269, 0.05127, 0.1209, 0.3154, 0.7582", \
+            "0.03274, 0.05137, 0.1211, 0.3155, 0.7582", \
+            "0.03311, 0.05161, 0.1213, 0.3157, 0.7582", \
+            "0.03951, 0.05666, 0.1236, 0.316, 0.7582", \
+            "0.04904, 0.06521, 0.1284, 0.3173, 0.7582" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.009986, 0.01069, 0.01151, 0.01201, 0.01227", \
-            "0.009971, 0.01044, 0.01124, 0.01181, 0.01197", \
-            "0.00991, 0.01022, 0.01084, 0.01128, 0.01156", \
-            "0.01165, 0.01135, 0.01149, 0.01192, 0.01233", \
-            "0.01492, 0.01386, 0.01343, 0.01358, 0.01392" \
+            "0.009274, 0.009836, 0.01066, 0.0111, 0.01126", \
+            "0.00895, 0.009498, 0.01029, 0.01098, 0.01113", \
+            "0.009, 0.009368, 0.009998, 0.01048, 0.01076", \
+            "0.01159, 0.01144, 0.01167, 0.01214, 0.01255", \
+            "0.01602, 0.01528, 0.01505, 0.01529, 0.01566" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01987, 0.02233, 0.02321, 0.02362, 0.02333", \
-            "0.02158, 0.02212, 0.02299, 0.02312, 0.02336", \
-            "0.02152, 0.02188, 0.02264, 0.02317, 0.02323", \
-            "0.02327, 0.02289, 0.02309, 0.02363, 0.02405", \
-            "0.02651, 0.02534, 0.02485, 0.02509, 0.0255" \
+            "0.02302, 0.02388, 0.02476, 0.02509, 0.02508", \
+            "0.02297, 0.02364, 0.0245, 0.02473, 0.02617", \
+            "0.02295, 0.02343, 0.02422, 0.02467, 0.02473", \
+            "0.02528, 0.02513, 0.02548, 0.02607, 0.02648", \
+            "0.0295, 0.02871, 0.02851, 0.02887, 0.02931" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01193, 0.01277, 0.01362, 0.0141, 0.01438", \
-            "0.01205, 0.01252, 0.01334, 0.0139, 0.01405", \
-            "0.01197, 0.01229, 0.01293, 0.01336, 0.01364", \
-            "0.01371, 0.01341, 0.01355, 0.01399, 0.0144", \
-            "0.01697, 0.01592, 0.01549, 0.01565, 0.01599" \
+            "0.01135, 0.01193, 0.01275, 0.01318, 0.01324", \
+            "0.01109, 0.01164, 0.01244, 0.01317, 0.01332", \
+            "0.01114, 0.01151, 0.01215, 0.01262, 0.01289", \
+            "0.01373, 0.01359, 0.01382, 0.01429, 0.0147", \
+            "0.01817, 0.01743, 0.0172, 0.01744, 0.01781" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01815, 0.02034, 0.02125, 0.02174, 0.02198", \
-            "0.01952, 0.02007, 0.02096, 0.02143, 0.02147", \
-            "0.01944, 0.0198, 0.02057, 0.0211, 0.02128", \
-            "0.0212, 0.02082, 0.02102, 0.02156, 0.02198", \
-            "0.02445, 0.02327, 0.02278, 0.02302, 0.02344" \
+            "0.021, 0.02181, 0.02264, 0.02307, 0.02184", \
+            "0.02083, 0.02151, 0.02234, 0.02219, 0.02375", \
+            "0.02079, 0.02126, 0.02207, 0.02252, 0.02261", \
+            "0.02313, 0.02296, 0.02331, 0.02391, 0.02432", \
+            "0.02734, 0.02655, 0.02634, 0.02671, 0.02715" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.009712, 0.01285, 0.01366, 0.01413, 0.01415", \
-            "0.01209, 0.01257, 0.01335, 0.01405, 0.01424", \
-            "0.01202, 0.01249, 0.01329, 0.01367, 0.01385", \
-            "0.0128, 0.01325, 0.01402, 0.01457, 0.01477", \
-            "0.01425, 0.01467, 0.01542, 0.0159, 0.01612" \
+            "0.01124, 0.01196, 0.01277, 0.01318, 0.01336", \
+            "0.01111, 0.01167, 0.01248, 0.01291, 0.01307", \
+            "0.01103, 0.01159, 0.01238, 0.01262, 0.01276", \
+            "0.01179, 0.01231, 0.0131, 0.01347, 0.01365", \
+            "0.01322, 0.01371, 0.01447, 0.01478, 0.01496" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01839, 0.02843, 0.0293, 0.02966, 0.02805", \
-            "0.02762, 0.02815, 0.02903, 0.0293, 0.02996", \
-            "0.02761, 0.02815, 0.02903, 0.02942, 0.02954", \
-            "0.02836, 0.02888, 0.02975, 0.03015, 0.03037", \
-            "0.02976, 0.03024, 0.0311, 0.03161, 0.03183" \
+            "0.0273, 0.02999, 0.03085, 0.0313, 0.03035", \
+            "0.02904, 0.02971, 0.03057, 0.03055, 0.0331", \
+            "0.02901, 0.02969, 0.03061, 0.03108, 0.03085", \
+            "0.02974, 0.03039, 0.03125, 0.03159, 0.03184", \
+            "0.03112, 0.03171, 0.03257, 0.03298, 0.03328" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01802, 0.02006, 0.0209, 0.02142, 0.02679", \
-            "0.01921, 0.01969, 0.02052, 0.02181, 0.01944", \
-            "0.01907, 0.0195, 0.02029, 0.02069, 0.02087", \
-            "0.01985, 0.02015, 0.02082, 0.0214, 0.02165", \
-            "0.02147, 0.02165, 0.0222, 0.02279, 0.02304" \
+            "0.01857, 0.01921, 0.01991, 0.02053, 0.01468", \
+            "0.01825, 0.01886, 0.01967, 0.01814, 0.02462", \
+            "0.0179, 0.01855, 0.01931, 0.01958, 0.02012", \
+            "0.01885, 0.01917, 0.01984, 0.02046, 0.02076", \
+            "0.02062, 0.0208, 0.02136, 0.02195, 0.02229" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01673, 0.01902, 0.01991, 0.02039, 0.02055", \
-            "0.01802, 0.01859, 0.01948, 0.01987, 0.02001", \
-            "0.01787, 0.01839, 0.01926, 0.01976, 0.01993", \
-            "0.0187, 0.01906, 0.01985, 0.02045, 0.0207", \
-            "0.02037, 0.02057, 0.02126, 0.02189, 0.02222" \
+            "0.01971, 0.02064, 0.0215, 0.02187, 0.02206", \
+            "0.01946, 0.02018, 0.02106, 0.02149, 0.0216", \
+            "0.01923, 0.01986, 0.02071, 0.02108, 0.02122", \
+            "0.02004, 0.02045, 0.02126, 0.02184, 0.02208", \
+            "0.02184, 0.02206, 0.02277, 0.0234, 0.02373" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01387, 0.01645, 0.01728, 0.01777, 0.02047", \
-            "0.01565, 0.01613, 0.01694, 0.01793, 0.01684", \
-            "0.01555, 0.01599, 0.01679, 0.01718, 0.01736", \
-            "0.01633, 0.0167, 0.01742, 0.01798, 0.01821", \
-            "0.01786, 0.01816, 0.01881, 0.01935, 0.01958" \
+            "0.01491, 0.01559, 0.01634, 0.01686, 0.01402", \
+            "0.01468, 0.01526, 0.01607, 0.01553, 0.01885", \
+            "0.01447, 0.01507, 0.01585, 0.0161, 0.01644", \
+            "0.01532, 0.01574, 0.01647, 0.01697, 0.0172", \
+            "0.01692, 0.01725, 0.01792, 0.01837, 0.01862" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01756, 0.02372, 0.0246, 0.02502, 0.0243", \
-            "0.02282, 0.02337, 0.02425, 0.02458, 0.02498", \
-            "0.02274, 0.02327, 0.02415, 0.02459, 0.02474", \
-            "0.02353, 0.02397, 0.0248, 0.0253, 0.02554", \
-            "0.02507, 0.02541, 0.02618, 0.02675, 0.02702" \
+            "0.02351, 0.02531, 0.02618, 0.02659, 0.0262", \
+            "0.02425, 0.02495, 0.02581, 0.02602, 0.02735", \
+            "0.02412, 0.02477, 0.02566, 0.02608, 0.02604", \
+            "0.02489, 0.02542, 0.02626, 0.02671, 0.02696", \
+            "0.02648, 0.02689, 0.02767, 0.02819, 0.02851" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006071;
-      rise_capacitance : 0.006071;
-      rise_capacitance_range (0.002325, 0.009818);
-      fall_capacitance : 0.006071;
-      fall_capacitance_range (0.002325, 0.009818);
+      capacitance : 0.00724;
+      rise_capacitance : 0.007241;
+      rise_capacitance_range (0.002323, 0.01216);
+      fall_capacitance : 0.00724;
+      fall_capacitance_range (0.002323, 0.01216);
       internal_power () {
         rise_power (scalar) {
           values ("-0.0005598");
@@ -486,34 +486,34 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006357;
-      rise_capacitance : 0.006357;
-      rise_capacitance_range (0.002433, 0.01028);
-      fall_capacitance : 0.006357;
-      fall_capacitance_range (0.002434, 0.01028);
+      capacitance : 0.007208;
+      rise_capacitance : 0.007208;
+      rise_capacitance_range (0.002349, 0.01207);
+      fall_capacitance : 0.007208;
+      fall_capacitance_range (0.002349, 0.01207);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001501");
+          values ("-0.001419");
         }
         fall_power (scalar) {
-          values ("0.001501");
+          values ("0.001419");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006349;
-      rise_capacitance : 0.006349;
-      rise_capacitance_range (0.005288, 0.007406);
-      fall_capacitance : 0.006349;
-      fall_capacitance_range (0.005289, 0.007407);
+      capacitance : 0.006351;
+      rise_capacitance : 0.006351;
+      rise_capacitance_range (0.005286, 0.007412);
+      fall_capacitance : 0.006352;
+      fall_capacitance_range (0.005287, 0.007413);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008856");
+          values ("-0.0008843");
         }
         fall_power (scalar) {
-          values ("0.007499");
+          values ("0.007504");
         }
       }
     }

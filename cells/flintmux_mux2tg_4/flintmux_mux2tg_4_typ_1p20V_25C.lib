@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 23.5872;
-    cell_leakage_power : 332.6;
+    area : 25.4016;
+    cell_leakage_power : 362.3;
     leakage_power () {
-      value : 413.4;
+      value : 437.6;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 403.8;
+      value : 427.9;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 412.4;
+      value : 436.5;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 263;
+      value : 298.2;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 251.6;
+      value : 286.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 403.6;
+      value : 427.7;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 250.6;
+      value : 285.7;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 262.8;
+      value : 298;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.11, 0.1267, 0.172, 0.2832, 0.5308", \
-            "0.1442, 0.1608, 0.2061, 0.3173, 0.5648", \
-            "0.2409, 0.2595, 0.3056, 0.4167, 0.6648", \
-            "0.4411, 0.4703, 0.5318, 0.6443, 0.8905", \
-            "0.5902, 0.6261, 0.7053, 0.8279, 1.072" \
+            "0.09891, 0.1134, 0.1569, 0.2676, 0.5154", \
+            "0.1322, 0.1467, 0.1901, 0.301, 0.5481", \
+            "0.2236, 0.2403, 0.2844, 0.395, 0.6431", \
+            "0.3989, 0.4265, 0.4838, 0.5943, 0.8409", \
+            "0.5219, 0.5569, 0.6324, 0.7513, 0.9964" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02545, 0.03939, 0.09489, 0.253, 0.6125", \
-            "0.02559, 0.03949, 0.09507, 0.2531, 0.6124", \
-            "0.03323, 0.04554, 0.0969, 0.2532, 0.6127", \
-            "0.06928, 0.08396, 0.1249, 0.2622, 0.6151", \
-            "0.1031, 0.1204, 0.164, 0.2817, 0.6204" \
+            "0.02026, 0.03399, 0.09119, 0.2504, 0.6099", \
+            "0.02041, 0.03417, 0.0913, 0.2506, 0.6101", \
+            "0.02854, 0.04022, 0.09301, 0.2508, 0.6102", \
+            "0.06064, 0.07462, 0.1148, 0.2566, 0.6121", \
+            "0.09014, 0.1078, 0.1499, 0.2717, 0.6162" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1214, 0.1383, 0.1799, 0.271, 0.4688", \
-            "0.1515, 0.1684, 0.21, 0.3006, 0.498", \
-            "0.2446, 0.2627, 0.3054, 0.3967, 0.5948", \
-            "0.4332, 0.4601, 0.5166, 0.6136, 0.8112", \
-            "0.5653, 0.5981, 0.6695, 0.7778, 0.9759" \
+            "0.1067, 0.121, 0.1589, 0.248, 0.4459", \
+            "0.1366, 0.1509, 0.1888, 0.2776, 0.4747", \
+            "0.2254, 0.2413, 0.2807, 0.3702, 0.5679", \
+            "0.3963, 0.421, 0.472, 0.5645, 0.7615", \
+            "0.5162, 0.5474, 0.6133, 0.7153, 0.9122" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0277, 0.03976, 0.0813, 0.196, 0.4619", \
-            "0.02774, 0.03985, 0.08148, 0.1962, 0.462", \
-            "0.03414, 0.04497, 0.08381, 0.1967, 0.4622", \
-            "0.07007, 0.08192, 0.1144, 0.212, 0.4675", \
-            "0.1039, 0.1175, 0.1515, 0.2361, 0.477" \
+            "0.02082, 0.0322, 0.07406, 0.1907, 0.4575", \
+            "0.02087, 0.03232, 0.07424, 0.1908, 0.4576", \
+            "0.02773, 0.03789, 0.07692, 0.1913, 0.4579", \
+            "0.05818, 0.06919, 0.1005, 0.2017, 0.462", \
+            "0.08685, 0.1004, 0.1326, 0.2199, 0.4683" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1154, 0.1321, 0.1775, 0.2886, 0.5361", \
-            "0.147, 0.1636, 0.2089, 0.32, 0.5676", \
-            "0.2431, 0.2616, 0.3077, 0.4187, 0.6668", \
-            "0.4431, 0.4723, 0.5337, 0.6462, 0.8927", \
-            "0.5921, 0.6279, 0.7072, 0.8298, 1.074" \
+            "0.1037, 0.1182, 0.1617, 0.2724, 0.5201", \
+            "0.1342, 0.1487, 0.1922, 0.3029, 0.5502", \
+            "0.2248, 0.2415, 0.2855, 0.3962, 0.6443", \
+            "0.3995, 0.4272, 0.4844, 0.5949, 0.8415", \
+            "0.5222, 0.5573, 0.6327, 0.7516, 0.9967" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02543, 0.03938, 0.09487, 0.253, 0.6124", \
-            "0.02556, 0.03951, 0.09499, 0.253, 0.6125", \
-            "0.03303, 0.04537, 0.09684, 0.2533, 0.6127", \
-            "0.0691, 0.08377, 0.1247, 0.2622, 0.6153", \
-            "0.1031, 0.1203, 0.1639, 0.2817, 0.6206" \
+            "0.02028, 0.03401, 0.09118, 0.2504, 0.61", \
+            "0.0204, 0.03419, 0.09132, 0.2505, 0.6101", \
+            "0.0284, 0.04011, 0.09293, 0.2508, 0.6102", \
+            "0.06058, 0.07455, 0.1147, 0.2565, 0.6121", \
+            "0.09013, 0.1077, 0.1499, 0.2717, 0.6162" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1165, 0.1334, 0.175, 0.2661, 0.4636", \
-            "0.1496, 0.1665, 0.2081, 0.2988, 0.4963", \
-            "0.244, 0.2623, 0.305, 0.3963, 0.5944", \
-            "0.4333, 0.4602, 0.5168, 0.6139, 0.8117", \
-            "0.5658, 0.5985, 0.67, 0.7783, 0.9766" \
+            "0.1, 0.1143, 0.1522, 0.2413, 0.4387", \
+            "0.1331, 0.1474, 0.1852, 0.2742, 0.4713", \
+            "0.2228, 0.2388, 0.2782, 0.3678, 0.5655", \
+            "0.3942, 0.4189, 0.4699, 0.5625, 0.7595", \
+            "0.5144, 0.5456, 0.6116, 0.7136, 0.9105" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02769, 0.03974, 0.08126, 0.196, 0.4619", \
-            "0.0277, 0.03984, 0.08136, 0.1963, 0.4621", \
-            "0.03435, 0.04519, 0.08394, 0.1966, 0.4622", \
-            "0.07017, 0.08206, 0.1146, 0.2122, 0.468", \
-            "0.104, 0.1175, 0.1515, 0.2361, 0.4774" \
+            "0.02078, 0.03216, 0.07405, 0.1907, 0.4576", \
+            "0.02085, 0.03228, 0.07423, 0.1908, 0.4577", \
+            "0.02795, 0.03812, 0.07703, 0.1915, 0.4579", \
+            "0.0583, 0.06934, 0.1006, 0.2019, 0.4621", \
+            "0.0869, 0.1005, 0.1327, 0.2201, 0.4684" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.146, 0.1626, 0.2079, 0.319, 0.5663", \
-            "0.1807, 0.1974, 0.243, 0.355, 0.6041", \
-            "0.2487, 0.2653, 0.3108, 0.4229, 0.6724", \
-            "0.3723, 0.389, 0.4345, 0.5463, 0.7952", \
-            "0.4621, 0.4789, 0.5245, 0.6362, 0.8849" \
+            "0.135, 0.1495, 0.1929, 0.3036, 0.5507", \
+            "0.1699, 0.1845, 0.2281, 0.3399, 0.5891", \
+            "0.2394, 0.2539, 0.2975, 0.4093, 0.6591", \
+            "0.3652, 0.3799, 0.4234, 0.5349, 0.7841", \
+            "0.4579, 0.4727, 0.5162, 0.6276, 0.8764" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02545, 0.0394, 0.09489, 0.253, 0.6125", \
-            "0.02547, 0.0395, 0.09493, 0.2531, 0.6126", \
-            "0.02537, 0.03939, 0.09499, 0.2532, 0.6127", \
-            "0.02584, 0.03969, 0.09506, 0.2531, 0.6127", \
-            "0.02651, 0.04026, 0.09521, 0.2532, 0.6127" \
+            "0.02029, 0.03403, 0.0912, 0.2504, 0.61", \
+            "0.0203, 0.03409, 0.0913, 0.2506, 0.6101", \
+            "0.02026, 0.03402, 0.09128, 0.2504, 0.6101", \
+            "0.02076, 0.03436, 0.09131, 0.2505, 0.61", \
+            "0.02169, 0.03499, 0.09151, 0.2506, 0.6102" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1609, 0.1778, 0.2194, 0.3103, 0.5078", \
-            "0.1944, 0.2113, 0.2531, 0.3449, 0.5441", \
-            "0.263, 0.2799, 0.3216, 0.4134, 0.6124", \
-            "0.3808, 0.3977, 0.4394, 0.531, 0.7297", \
-            "0.4632, 0.4802, 0.522, 0.6135, 0.8122" \
+            "0.1459, 0.1602, 0.198, 0.2871, 0.4841", \
+            "0.1794, 0.1938, 0.2318, 0.3216, 0.5206", \
+            "0.2496, 0.2639, 0.3019, 0.3919, 0.5906", \
+            "0.3703, 0.3847, 0.4227, 0.5125, 0.7111", \
+            "0.4557, 0.4702, 0.5083, 0.598, 0.7963" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02769, 0.03975, 0.08129, 0.196, 0.4619", \
-            "0.02774, 0.03982, 0.08136, 0.1963, 0.4621", \
-            "0.02766, 0.03977, 0.08146, 0.1961, 0.462", \
-            "0.02791, 0.04001, 0.08149, 0.1964, 0.4621", \
-            "0.02827, 0.04029, 0.08168, 0.1962, 0.4622" \
+            "0.02084, 0.0322, 0.07407, 0.1908, 0.4576", \
+            "0.02083, 0.03226, 0.0742, 0.1909, 0.4579", \
+            "0.02083, 0.03225, 0.07421, 0.1909, 0.4579", \
+            "0.02119, 0.03252, 0.07434, 0.1909, 0.4578", \
+            "0.0218, 0.03302, 0.07452, 0.1911, 0.4576" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1219, 0.1386, 0.1839, 0.2949, 0.542", \
-            "0.1541, 0.1708, 0.2162, 0.3275, 0.5754", \
-            "0.2175, 0.2344, 0.2799, 0.3917, 0.6405", \
-            "0.3347, 0.353, 0.3993, 0.5106, 0.7591", \
-            "0.4207, 0.4411, 0.4891, 0.6003, 0.8484" \
+            "0.1139, 0.1284, 0.1719, 0.2824, 0.5295", \
+            "0.1467, 0.1612, 0.2047, 0.3158, 0.5632", \
+            "0.2196, 0.2345, 0.2781, 0.3894, 0.638", \
+            "0.3544, 0.3717, 0.4164, 0.5272, 0.7754", \
+            "0.45, 0.4702, 0.5171, 0.6277, 0.8754" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02538, 0.03933, 0.09486, 0.253, 0.6125", \
-            "0.02546, 0.03945, 0.09504, 0.2531, 0.6124", \
-            "0.02647, 0.04025, 0.09532, 0.2532, 0.6127", \
-            "0.03125, 0.04418, 0.0968, 0.2535, 0.6127", \
-            "0.03746, 0.05019, 0.09979, 0.2541, 0.6125" \
+            "0.02017, 0.03397, 0.09118, 0.2504, 0.61", \
+            "0.02022, 0.03404, 0.09128, 0.2505, 0.61", \
+            "0.02192, 0.03517, 0.09152, 0.2504, 0.6102", \
+            "0.02947, 0.04147, 0.0938, 0.2508, 0.6101", \
+            "0.03689, 0.04898, 0.09742, 0.2518, 0.6103" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1227, 0.1396, 0.1812, 0.2721, 0.4695", \
-            "0.155, 0.172, 0.2136, 0.3044, 0.5033", \
-            "0.2154, 0.2324, 0.2742, 0.3657, 0.5643", \
-            "0.3354, 0.353, 0.3955, 0.4871, 0.6856", \
-            "0.4276, 0.4468, 0.4909, 0.5829, 0.7812" \
+            "0.1087, 0.123, 0.1609, 0.2498, 0.4466", \
+            "0.1425, 0.1568, 0.1947, 0.2838, 0.481", \
+            "0.2131, 0.2276, 0.2657, 0.3553, 0.5536", \
+            "0.3518, 0.3679, 0.4075, 0.4972, 0.695", \
+            "0.454, 0.4724, 0.5144, 0.6047, 0.8022" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02768, 0.03974, 0.08129, 0.196, 0.4619", \
-            "0.02771, 0.03982, 0.08135, 0.1964, 0.4619", \
-            "0.02814, 0.04016, 0.08165, 0.1964, 0.462", \
-            "0.03125, 0.04285, 0.08314, 0.1967, 0.462", \
-            "0.03703, 0.04811, 0.08649, 0.198, 0.4621" \
+            "0.02077, 0.03214, 0.07403, 0.1908, 0.4575", \
+            "0.02078, 0.03222, 0.07417, 0.1911, 0.4578", \
+            "0.0217, 0.03295, 0.07452, 0.191, 0.4577", \
+            "0.02787, 0.03819, 0.07725, 0.1916, 0.4577", \
+            "0.03511, 0.04519, 0.08191, 0.1935, 0.4582" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.146, 0.1626, 0.2079, 0.319, 0.5663", \
-            "0.1807, 0.1974, 0.243, 0.355, 0.6041", \
-            "0.2487, 0.2653, 0.3108, 0.4229, 0.6724", \
-            "0.3723, 0.389, 0.4345, 0.5463, 0.7952", \
-            "0.4621, 0.4789, 0.5245, 0.6362, 0.8849" \
+            "0.135, 0.1495, 0.1929, 0.3036, 0.5507", \
+            "0.1699, 0.1845, 0.2281, 0.3399, 0.5891", \
+            "0.2394, 0.2539, 0.2975, 0.4093, 0.6591", \
+            "0.3652, 0.3799, 0.4234, 0.5349, 0.7841", \
+            "0.4579, 0.4727, 0.5171, 0.6277, 0.8764" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02545, 0.0394, 0.09489, 0.253, 0.6125", \
-            "0.02547, 0.0395, 0.09504, 0.2531, 0.6126", \
-            "0.02647, 0.04025, 0.09532, 0.2532, 0.6127", \
-            "0.03125, 0.04418, 0.0968, 0.2535, 0.6127", \
-            "0.03746, 0.05019, 0.09979, 0.2541, 0.6127" \
+            "0.02029, 0.03403, 0.0912, 0.2504, 0.61", \
+            "0.0203, 0.03409, 0.0913, 0.2506, 0.6101", \
+            "0.02192, 0.03517, 0.09152, 0.2504, 0.6102", \
+            "0.02947, 0.04147, 0.0938, 0.2508, 0.6101", \
+            "0.03689, 0.04898, 0.09742, 0.2518, 0.6103" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1609, 0.1778, 0.2194, 0.3103, 0.5078", \
-            "0.1944, 0.2113, 0.2531, 0.3449, 0.5441", \
-            "0.263, 0.2799, 0.3216, 0.4134, 0.6124", \
-            "0.3808, 0.3977, 0.4394, 0.531, 0.7297", \
-            "0.4632, 0.4802, 0.522, 0.6135, 0.8122" \
+            "0.1459, 0.1602, 0.198, 0.2871, 0.4841", \
+            "0.1794, 0.1938, 0.2318, 0.3216, 0.5206", \
+            "0.2496, 0.2639, 0.3019, 0.3919, 0.5906", \
+            "0.3703, 0.3847, 0.4227, 0.5125, 0.7111", \
+            "0.4557, 0.4724, 0.5144, 0.6047, 0.8022" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02769, 0.03975, 0.08129, 0.196, 0.4619", \
-            "0.02774, 0.03982, 0.08136, 0.1964, 0.4621", \
-            "0.02814, 0.04016, 0.08165, 0.1964, 0.462", \
-            "0.03125, 0.04285, 0.08314, 0.1967, 0.4621", \
-            "0.03703, 0.04811, 0.08649, 0.198, 0.4622" \
+            "0.02084, 0.0322, 0.07407, 0.1908, 0.4576", \
+            "0.02083, 0.03226, 0.0742, 0.1911, 0.4579", \
+            "0.0217, 0.03295, 0.07452, 0.191, 0.4579", \
+            "0.02787, 0.03819, 0.07725, 0.1916, 0.4578", \
+            "0.03511, 0.04519, 0.08191, 0.1935, 0.4582" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01301, 0.01356, 0.01462, 0.01534, 0.01562", \
-            "0.0127, 0.01319, 0.01413, 0.0148, 0.01502", \
-            "0.01326, 0.01333, 0.01392, 0.01471, 0.0151", \
-            "0.01892, 0.01746, 0.01687, 0.01707, 0.01752", \
-            "0.02747, 0.02444, 0.02246, 0.02197, 0.02212" \
+            "0.01174, 0.01243, 0.01353, 0.01417, 0.01467", \
+            "0.01138, 0.01202, 0.01332, 0.01351, 0.01393", \
+            "0.01239, 0.01257, 0.01324, 0.01394, 0.01451", \
+            "0.02015, 0.01914, 0.0188, 0.01914, 0.01967", \
+            "0.03159, 0.02926, 0.02783, 0.02757, 0.02784" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02742, 0.0281, 0.02927, 0.02979, 0.02836", \
-            "0.02722, 0.0278, 0.02896, 0.0294, 0.03008", \
-            "0.02776, 0.02784, 0.02863, 0.02946, 0.02977", \
-            "0.03359, 0.0319, 0.03132, 0.03171, 0.03226", \
-            "0.04215, 0.03893, 0.03674, 0.03643, 0.03675" \
+            "0.02927, 0.03014, 0.0313, 0.03174, 0.03137", \
+            "0.02902, 0.02981, 0.03099, 0.03123, 0.03047", \
+            "0.02982, 0.03012, 0.03103, 0.03185, 0.03222", \
+            "0.03721, 0.03612, 0.03596, 0.03652, 0.03709", \
+            "0.04837, 0.04598, 0.04461, 0.04462, 0.04507" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01569, 0.01625, 0.01735, 0.01805, 0.01832", \
-            "0.01538, 0.01591, 0.01707, 0.01753, 0.01772", \
-            "0.01591, 0.01599, 0.01659, 0.0174, 0.01777", \
-            "0.02156, 0.02012, 0.01953, 0.01973, 0.02018", \
-            "0.03011, 0.02709, 0.02512, 0.02463, 0.02479" \
+            "0.01446, 0.01514, 0.01624, 0.01685, 0.01722", \
+            "0.01416, 0.01477, 0.01558, 0.01623, 0.01664", \
+            "0.01514, 0.01533, 0.016, 0.01671, 0.01725", \
+            "0.02291, 0.0219, 0.02157, 0.0219, 0.02244", \
+            "0.03435, 0.03202, 0.03059, 0.03034, 0.03061" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02484, 0.02551, 0.02671, 0.02723, 0.02747", \
-            "0.02456, 0.02516, 0.02627, 0.02677, 0.02748", \
-            "0.0251, 0.02517, 0.02595, 0.0268, 0.02709", \
-            "0.03094, 0.02923, 0.02865, 0.02905, 0.0296", \
-            "0.03949, 0.03627, 0.03408, 0.03377, 0.03409" \
+            "0.02659, 0.02745, 0.02861, 0.02903, 0.02794", \
+            "0.02623, 0.02703, 0.0281, 0.02842, 0.02851", \
+            "0.02704, 0.02734, 0.02824, 0.02906, 0.02946", \
+            "0.03443, 0.03334, 0.03318, 0.03374, 0.03431", \
+            "0.0456, 0.0432, 0.04183, 0.04184, 0.04229" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01551, 0.01608, 0.01713, 0.01778, 0.01816", \
-            "0.01518, 0.01571, 0.01665, 0.01754, 0.01823", \
-            "0.0154, 0.01594, 0.01699, 0.01771, 0.01786", \
-            "0.01781, 0.0183, 0.01928, 0.02005, 0.02035", \
-            "0.02174, 0.02217, 0.02311, 0.02374, 0.0241" \
+            "0.01421, 0.01493, 0.01595, 0.01659, 0.01687", \
+            "0.0139, 0.01462, 0.01616, 0.01646, 0.0166", \
+            "0.01409, 0.01476, 0.01583, 0.01647, 0.0164", \
+            "0.01647, 0.01708, 0.01811, 0.01893, 0.01951", \
+            "0.02041, 0.02094, 0.02192, 0.02254, 0.02315" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03503, 0.03583, 0.03699, 0.03744, 0.0362", \
-            "0.03497, 0.03556, 0.0367, 0.03724, 0.03668", \
-            "0.03523, 0.03588, 0.03703, 0.03787, 0.03801", \
-            "0.03772, 0.03828, 0.03941, 0.04016, 0.04041", \
-            "0.04163, 0.04216, 0.04325, 0.04397, 0.04417" \
+            "0.03705, 0.03786, 0.03913, 0.03945, 0.0419", \
+            "0.03676, 0.0376, 0.03907, 0.03921, 0.03965", \
+            "0.03704, 0.03786, 0.03903, 0.03965, 0.03975", \
+            "0.03948, 0.04023, 0.04138, 0.0419, 0.0418", \
+            "0.04341, 0.04409, 0.04521, 0.04593, 0.04639" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02467, 0.02519, 0.02642, 0.02686, 0.02673", \
-            "0.0242, 0.02477, 0.02565, 0.02646, 0.02375", \
-            "0.02438, 0.02488, 0.02583, 0.0265, 0.02713", \
-            "0.02722, 0.02742, 0.02814, 0.0289, 0.02931", \
-            "0.03179, 0.03173, 0.03224, 0.033, 0.03358" \
+            "0.02343, 0.02409, 0.02524, 0.02578, 0.0215", \
+            "0.02291, 0.02361, 0.0244, 0.02553, 0.02973", \
+            "0.02308, 0.0236, 0.02458, 0.02511, 0.02601", \
+            "0.0261, 0.0263, 0.02706, 0.02986, 0.02803", \
+            "0.03103, 0.03099, 0.03152, 0.03225, 0.03278" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02302, 0.02377, 0.02485, 0.02549, 0.0256", \
-            "0.02258, 0.02322, 0.02446, 0.0248, 0.02493", \
-            "0.02274, 0.02328, 0.0244, 0.02515, 0.02543", \
-            "0.02549, 0.02574, 0.02667, 0.02748, 0.02781", \
-            "0.03006, 0.03002, 0.03072, 0.03156, 0.03207" \
+            "0.02495, 0.02587, 0.02705, 0.02748, 0.0276", \
+            "0.02437, 0.02525, 0.02636, 0.02679, 0.02636", \
+            "0.02445, 0.02516, 0.0263, 0.02699, 0.02766", \
+            "0.02738, 0.02771, 0.02867, 0.02952, 0.02998", \
+            "0.03228, 0.03229, 0.03303, 0.03388, 0.03434" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02009, 0.02063, 0.02177, 0.02232, 0.02244", \
-            "0.01969, 0.02024, 0.02115, 0.022, 0.02099", \
-            "0.01989, 0.02041, 0.02141, 0.0221, 0.02249", \
-            "0.02251, 0.02286, 0.02371, 0.02448, 0.02483", \
-            "0.02676, 0.02695, 0.02767, 0.02837, 0.02884" \
+            "0.01882, 0.01951, 0.0206, 0.02118, 0.01919", \
+            "0.01841, 0.01911, 0.02028, 0.02099, 0.02316", \
+            "0.01859, 0.01918, 0.0202, 0.02079, 0.0212", \
+            "0.02129, 0.02169, 0.02259, 0.02439, 0.02377", \
+            "0.02572, 0.02597, 0.02672, 0.0274, 0.02796" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02903, 0.0298, 0.03092, 0.03146, 0.0309", \
-            "0.02877, 0.02939, 0.03058, 0.03102, 0.03081", \
-            "0.02898, 0.02958, 0.03071, 0.03151, 0.03172", \
-            "0.0316, 0.03201, 0.03304, 0.03382, 0.03411", \
-            "0.03585, 0.03609, 0.03699, 0.03776, 0.03812" \
+            "0.031, 0.03186, 0.03309, 0.03346, 0.03475", \
+            "0.03057, 0.03142, 0.03272, 0.033, 0.033", \
+            "0.03074, 0.03151, 0.03266, 0.03332, 0.03371", \
+            "0.03343, 0.03397, 0.03503, 0.03571, 0.03589", \
+            "0.03784, 0.03819, 0.03912, 0.03991, 0.04036" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006122;
-      rise_capacitance : 0.006123;
-      rise_capacitance_range (0.002247, 0.009999);
-      fall_capacitance : 0.006122;
-      fall_capacitance_range (0.002246, 0.009998);
+      capacitance : 0.007354;
+      rise_capacitance : 0.007354;
+      rise_capacitance_range (0.002245, 0.01246);
+      fall_capacitance : 0.007353;
+      fall_capacitance_range (0.002244, 0.01246);
       internal_power () {
         rise_power (scalar) {
           values ("-0.0006177");
@@ -486,34 +486,34 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006408;
-      rise_capacitance : 0.006408;
-      rise_capacitance_range (0.002355, 0.01046);
-      fall_capacitance : 0.006408;
-      fall_capacitance_range (0.002355, 0.01046);
+      capacitance : 0.007321;
+      rise_capacitance : 0.007321;
+      rise_capacitance_range (0.002271, 0.01237);
+      fall_capacitance : 0.007321;
+      fall_capacitance_range (0.00227, 0.01237);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001789");
+          values ("-0.001688");
         }
         fall_power (scalar) {
-          values ("0.001789");
+          values ("0.001688");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006593;
-      rise_capacitance : 0.006593;
-      rise_capacitance_range (0.00546, 0.007722);
-      fall_capacitance : 0.006593;
-      fall_capacitance_range (0.00546, 0.007723);
+      capacitance : 0.006595;
+      rise_capacitance : 0.006595;
+      rise_capacitance_range (0.005458, 0.007728);
+      fall_capacitance : 0.006595;
+      fall_capacitance_range (0.005458, 0.007729);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001303");
+          values ("-0.001302");
         }
         fall_power (scalar) {
-          values ("0.009433");
+          values ("0.009438");
         }
       }
     }

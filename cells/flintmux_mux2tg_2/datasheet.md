@@ -1,6 +1,6 @@
 # flintmux_mux2tg_2
 
-X = S ? A1 : A0, transmission-gate style; nf output fingers.
+X = S ? A1 : A0, compact transmission-gate mux; nf output fingers (drive 1, 2, 4).
 
 ## Function
 
@@ -19,29 +19,29 @@ X = S ? A1 : A0, transmission-gate style; nf output fingers.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 5.23 / 5.07 |
-| A1 | input | 5.31 / 5.15 |
-| S | input | 11.46 / 11.21 |
+| A0 | input | 6.12 / 6.07 |
+| A1 | input | 6.41 / 6.36 |
+| S | input | 6.59 / 6.35 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 6.24 x 3.78 um = 23.59 um2 (13 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.mux.mux2tg`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 5.28 x 3.78 um = 19.96 um2 (11 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.mux2tg.mux2tg1`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 160.9 / 189.7 | 50.5 / 57.8 | 252.4 / 292.8 |
-| A1 -> X | combinational | 156.5 / 194.0 | 49.6 / 57.9 | 245.4 / 299.6 |
-| S -> X | combinational | 183.1 / 197.7 | 50.9 / 58.0 | 284.8 / 307.1 |
+| A0 -> X | combinational | 117.5 / 121.6 | 33.3 / 30.4 | 176.3 / 183.6 |
+| A1 -> X | combinational | 121.7 / 117.7 | 33.3 / 30.4 | 183.7 / 176.1 |
+| S -> X | combinational | 153.7 / 162.5 | 33.2 / 30.4 | 234.7 / 246.7 |
 
 ## Power
 
-- Leakage (mean over input states): 283.4 pW typ, 1732.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 212.5 pW typ, 1341.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,5 +49,15 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_2 | 23.59 | A0 -> X | 160.9 / 189.7 | 5.23 |
+| flintmux_mux2tg_2 | 19.96 | A0 -> X | 117.5 / 121.6 | 6.12 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
+
+## At the natural load (100 ps slew, 20 fF = 10 fF x drive 2; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2tg_2 | 19.96 | 153.5 | 3064 | 0.92 |
+| sg13g2_mux2_1 | 18.14 | 183.5 | 3330 | 1.00 |
+| sg13g2_mux2_2 | 19.96 | 175.0 | 3492 | 1.05 |

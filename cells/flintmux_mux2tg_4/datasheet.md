@@ -1,6 +1,6 @@
 # flintmux_mux2tg_4
 
-X = S ? A1 : A0, transmission-gate style; nf output fingers.
+X = S ? A1 : A0, compact transmission-gate mux; nf output fingers (drive 1, 2, 4).
 
 ## Function
 
@@ -19,29 +19,29 @@ X = S ? A1 : A0, transmission-gate style; nf output fingers.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 5.23 / 5.07 |
-| A1 | input | 5.31 / 5.15 |
-| S | input | 11.46 / 11.21 |
+| A0 | input | 7.35 / 7.24 |
+| A1 | input | 7.32 / 7.21 |
+| S | input | 6.59 / 6.35 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 8.16 x 3.78 um = 30.84 um2 (17 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.mux.mux2tg`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 6.72 x 3.78 um = 25.40 um2 (14 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.generators.mux2tg.mux2tg1`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 183.0 / 223.7 | 54.3 / 69.4 | 288.7 / 346.3 |
-| A1 -> X | combinational | 178.7 / 228.4 | 53.5 / 69.6 | 282.0 / 353.5 |
-| S -> X | combinational | 196.8 / 228.1 | 54.5 / 69.6 | 310.9 / 353.1 |
+| A0 -> X | combinational | 117.7 / 124.1 | 25.5 / 25.1 | 176.4 / 186.5 |
+| A1 -> X | combinational | 121.4 / 118.7 | 25.5 / 25.1 | 182.9 / 176.8 |
+| S -> X | combinational | 154.5 / 164.8 | 25.5 / 25.1 | 235.1 / 249.2 |
 
 ## Power
 
-- Leakage (mean over input states): 403.6 pW typ, 2340.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 362.3 pW typ, 2127.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,5 +49,15 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_4 | 30.84 | A0 -> X | 183.0 / 223.7 | 5.23 |
+| flintmux_mux2tg_4 | 25.40 | A0 -> X | 117.7 / 124.1 | 7.35 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
+
+## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2tg_4 | 25.40 | 163.7 | 4158 | 0.99 |
+| sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
+| sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |

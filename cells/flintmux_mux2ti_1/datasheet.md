@@ -51,3 +51,13 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_mux2ti_1 | 18.14 | A0 -> X | 154.2 / 187.9 | 3.65 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
+
+## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2ti_1 | 18.14 | 188.5 | 3420 | 1.25 |
+| sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
+| sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |

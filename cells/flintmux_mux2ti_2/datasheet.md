@@ -51,3 +51,13 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_mux2ti_2 | 21.77 | A0 -> X | 157.6 / 203.2 | 3.65 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
+
+## At the natural load (100 ps slew, 20 fF = 10 fF x drive 2; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2ti_2 | 21.77 | 215.1 | 4684 | 1.41 |
+| sg13g2_mux2_1 | 18.14 | 183.5 | 3330 | 1.00 |
+| sg13g2_mux2_2 | 19.96 | 175.0 | 3492 | 1.05 |

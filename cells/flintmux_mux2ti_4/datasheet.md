@@ -51,3 +51,13 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_mux2ti_4 | 27.22 | A0 -> X | 185.7 / 249.3 | 3.65 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
+
+## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2ti_4 | 27.22 | 272.0 | 7403 | 1.75 |
+| sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
+| sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |

@@ -46,3 +46,14 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_tbuf_16 | 83.46 | A -> Y | 102.9 / 112.1 | 26.23 |
 | sg13g2_ebufn_8 | 45.36 | A -> Z | 82.8 / 87.7 | 5.77 |
+
+## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
+
+Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_tbuf_16 | 83.46 | 189.4 | 15806 | 1.82 |
+| sg13g2_ebufn_2 | 18.14 | 489.5 | 8882 | 1.02 |
+| sg13g2_ebufn_4 | 27.22 | 319.4 | 8693 | 1.00 |
+| sg13g2_ebufn_8 | 45.36 | 215.0 | 9752 | 1.12 |

@@ -46,3 +46,14 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_tbuf_4 | 27.22 | A -> Y | 86.8 / 85.7 | 9.33 |
 | sg13g2_ebufn_4 | 27.22 | A -> Z | 91.8 / 95.2 | 2.96 |
+
+## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
+
+Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_tbuf_4 | 27.22 | 152.8 | 4158 | 1.20 |
+| sg13g2_ebufn_2 | 18.14 | 190.8 | 3461 | 1.00 |
+| sg13g2_ebufn_4 | 27.22 | 160.9 | 4380 | 1.27 |
+| sg13g2_ebufn_8 | 45.36 | 131.9 | 5982 | 1.73 |

@@ -46,3 +46,14 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_tinv_1 | 10.89 | A -> Y | 120.5 / 89.5 | 3.00 |
 | sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |
+
+## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
+
+Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_tinv_1 | 10.89 | 122.5 | 1333 | 1.52 |
+| sg13g2_einvn_2 | 16.33 | 53.7 | 877 | 1.00 |
+| sg13g2_einvn_4 | 23.59 | 37.1 | 874 | 1.00 |
+| sg13g2_einvn_8 | 39.92 | 28.7 | 1144 | 1.31 |

@@ -46,3 +46,14 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 |---|---|---|---|---|
 | flintmux_tinv_16 | 67.13 | A -> Y | 49.5 / 51.1 | 72.44 |
 | sg13g2_einvn_8 | 39.92 | A -> Z | 23.8 / 16.3 | 15.75 |
+
+## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
+
+Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_tinv_16 | 67.13 | 121.7 | 8169 | 1.40 |
+| sg13g2_einvn_2 | 16.33 | 452.0 | 7381 | 1.27 |
+| sg13g2_einvn_4 | 23.59 | 253.3 | 5976 | 1.03 |
+| sg13g2_einvn_8 | 39.92 | 145.7 | 5816 | 1.00 |
