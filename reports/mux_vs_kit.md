@@ -153,45 +153,78 @@ The bench reproduces the FLOW_NOTES figures for sg13g2_mux2_1:
 - schematic SS: 179.5 / 216.2 ps (notes: 179.5 / 216.7);
 - Magic-extracted TT: 133.1 / 161.4 ps (notes: 133.2 / 161.7).
 
-## Why: delay (the composed TG cells: x2, x4 and the old x1)
+## Issue 13: every drive earns its name
 
-The topology is not the problem. Without parasitics, the TG x1 is level with the kit schematic: 126.7 / 136.4 ps against 117.9 / 141.2 ps. The stage table above shows where the time goes:
-1. input inverter: about 40 ps;
-2. transmission gate: about 20 ps;
-3. output inverter: about 67 ps, because its 0.64 / 0.90 um devices are smaller than the kit's 0.74 / 1.12 um output stage.
+Goal per cell, typ and slow: area x delay (A0->X, mean of rise and fall, 100 ps slew) at its
+natural load (10 fF x drive: x1 10 fF, x2 20 fF, x4 40 fF) <= that of the best kit mux2 at the
+same load, read from the Liberty (`python -m bench.peer_table`, reports/peer_table.md) and
+confirmed extracted against extracted (the natural-load table above). Sizes were chosen at
+schematic level first (`python -m bench.mux_sizing`, reports/mux_sizing.md).
 
-The loss is in the layout:
-- Extraction adds 57 / 65 ps to our cell but only 15 / 20 ps to the kit cell.
-- The Magic netlist puts 5.35 fF of wiring on the internal node n (TG output to output inverter). The kit's equivalent node (net6) has 2.0 fF.
-- Of that 5.35 fF, 2.0 fF couples to SB and 1.5 fF to S. It comes from the full-height Metal1 bars plus a Metal2 track that runs the width of the cell beside the S and SB bars.
-- n is driven through the TG's series resistance, so every fF there costs more than it would on X.
-- S carries 5.3 fF and SB 5.5 fF of wiring, so the extracted S input capacitance (14.9 fF) is 2.4 times the CDL value (6.2 fF) and 2.1 times the kit's (7.0 fF).
+| cell | sites | Liberty ratio typ / slow | ext ratio typ / slow | A0->X at 40 fF typ ps (Liberty) | drive (x1 = 1) |
+|---|---|---|---|---|---|
+| flintmux_mux2tg_1 | 10 | 0.93 / 0.92 | 0.85 / 0.82 | 215.6 | 1.00 |
+| flintmux_mux2tg_2 | 11 | 0.92 / 0.90 | 0.87 / 0.84 | 180.4 | 1.93 |
+| flintmux_mux2tg_4 | 14 | 0.99 / 0.97 | 0.95 / 0.91 | 163.7 | 3.82 |
+| flintmux_mux2ti_1 | 10 | 1.25 / 1.29 | 1.14 / 1.16 | 271.8 | 1.00 |
+| flintmux_mux2ti_2 | 12 | 1.41 / 1.44 | 1.33 / 1.34 | 249.3 | 1.82 |
+| flintmux_mux2ti_4 | 15 | 1.75 / 1.82 | 1.69 / 1.71 | 272.0 | 3.17 |
 
-The other cells show the same pattern:
-- **TG x4** (190.9 / 225.5 ps) is slower than **TG x2** (175.0 / 199.1 ps) at 10 fF and only slightly better at 30 fF. Only the output inverter is scaled, so the minimum-size input inverter and TG drive four times the gate load on n.
-- **Tri-state-inverter x1**, S->X: 248 / 243 ps against 132 / 163 ps for the kit (extracted). Each tri-state stage makes its own enable from TE_B with a private inverter, so S reaches the A1 leg's NMOS only after S -> SB -> e1 (two inverters; see the stage table: e1 at 59 / 68 ps, n at 113 / 101 ps). SB and S already exist as signals, so those inverters are redundant.
-- **Leakage at typ** is higher than the kit peer in every case: TG x1 +6 % (249 against 234 pW), TI x1 +33 % (312 pW), TG/TI x2 +2 % / +23 % against mux2_2, and x4 +35-56 % against mux2_2. The cause is the extra inverters.
+The transmission-gate family meets the goal at both corners. Its drives are ordered at 40 fF
+(x4 163.7 < x2 180.4 < x1 215.6 ps typ; slow 236.3 < 264.0 < 321.9 ps). Its output current
+scales with the name (drive 1.93 and 3.82 from the delay-vs-load slope, within 15 %). The
+clocked-inverter family still loses; its rows are in reports/unmet.toml.
 
-## Why: area (the old composed x1: 14 sites vs 10)
+How the TG x2 and x4 were redrawn (`flintmux/generators/mux2tg.py`, the x1's compact
+generator with `nf` output fingers and `k1` first-inverter fingers):
+- **x2 (11 sites, as sg13g2_mux2_2):** the x1's select inverter, TG and first inverter, with
+  two output fingers (X | gate | rail | gate) joined by a poly strap above the PMOS strip.
+  The A0/A1 pin bars are widened away from the TG pads, so they stand one pad spacing from
+  the gates instead of a pin spacing. That saves 0.10 um and keeps the cell at 11 sites.
+- **x4 (14 sites):** four output fingers, and the first inverter in two 0.64 / 0.88 fingers
+  around a shared nb drain. Both gates are joined by poly across the strip gap, and the n
+  pad is shifted over the left rail column, where the gap carries no metal. With one
+  first-inverter finger the x4 fitted 13 sites, but its first stage drove four times the
+  gate load. It was no faster than the x2 at 40 fF (180.5 against 180.4 ps) and had a
+  ratio of 1.01. The sweep showed the second finger wins at 14 sites (schematic 0.93
+  against 0.96).
+- Schematic to extracted, A0->X at the natural load, typ: x2 138.3 -> 154.5 ps (+12 %),
+  x4 145.8 -> 164.7 ps (+13 %). The Magic netlist puts 1.5 fF of wiring on nb in the x4.
+  Of that, 0.56 fF is to VDD: the poly strap runs just below the rail, and the nb column
+  too. The n node carries 1.35 fF, and X 1.3 fF from its drains joined across the gap. In
+  the 13-site version, nb also coupled 0.40 fF to the A1 pin bar beside it. The left rail
+  column of the two-finger first inverter now stands between them.
+- **Input capacitance** is what the TG family pays for its speed. The TG inputs see n and
+  the first inverter's gate. C(A0) is 6.1 / 3.1 / 1.8 fF per unit of drive (x1 / x2 / x4)
+  against the kit peer's 2.8 / 1.4 / 1.4. C(S) per unit of drive is below the kit's at x2
+  and x4. The tables show what this buys: 7-15 % less area x delay than the kit at every
+  drive. With a real kit driver in front, the x1 loses the X-rising edge by about 11 ps
+  (below).
 
-We looked at the cell in KLayout beside sg13g2_mux2_1 (image rendered under build/bench/img/).
+Why the clocked-inverter family stays in the unmet list:
+- Its topology is the kit's own mux2: clocked inverters with the data input next to n,
+  then an output inverter. The kit Liberty follows the kit schematic, so at equal area ours
+  would have to be faster without parasitics than the kit is. The sweep gives the best
+  sizing at the kit's own 10 / 11 sites (stacks 0.84 / 1.12) at 0.98 (x1) and 1.00 (x2) at
+  schematic level. At 13 sites the x4 reaches 1.18, because a two-stage gate-input mux is
+  effort-limited at 40 fF. Extraction then adds 8-15 % (the kit's own cell: +12 / +14 %).
+- An odd number of stages after the clocked inverters is forced by the function (X = A,
+  n = !A). More stages (input inverters, or three output stages) add delay or area at these
+  loads.
+- The present mux2ti cells are the composed ones (generators/mux.py). A compact redraw like
+  mux2tg.py would bring them near the kit's extracted figure (ext ratio about 1.0, Liberty
+  about 1.1) and fix the x4's order and drive. It was not done in this round; the unmet
+  rows say so. The composer's strips are already at their plan maximum (0.64 / 0.90), so
+  the stacks cannot be widened there.
+- What a user should take: the mux2tg cells. A stock resizer already replaced every mux2ti
+  with mux2tg (issue 13).
 
-Our generator composes separate blocks:
-- select inverter: 1.08 um;
-- input inverters and TG pair on one diffusion strip: 3.42 um;
-- output inverter: 1.08 um.
+## Earlier analysis (the composed cells before issues 12-13)
 
-Each block is its own Activ island. Between blocks there are two Act.b gaps (0.21 um each), plus a pSD.c margin (0.18 um) at each end. That makes 6.36 um, rounded up to 14 sites (6.72 um). Three things cost width:
-- Every gate has a contact column on both sides. The contacted gate pitch is 2 x CONT_TO_GATE = 0.78 um, and only the TG pair shares diffusion.
-- Inputs and outputs are full-height Metal1 bars joined on Metal2, so no two blocks can share a rail contact.
-- The kit fits its seven poly columns into 4.80 um. It does this with uncontacted series stacks (gate-to-gate 0.395 um), diffusion shared across stage boundaries, and routing on Metal1 only.
-
-Sharing the rail contacts between the inverters and the TG strip would save about 2 x (0.21 + 0.30) um, bringing the cell to 12 sites. Getting to 10 sites with TG style (input inverters, TG, select inverter, output inverter: 12 devices) needs a hand-compacted layout with kit-style stacks, not the block composer.
-
-## Suggestions
-
-1. **Route n short.** Place the output inverter directly next to the TG output contact and join n on Metal1 without a Metal2 run. Keep S and SB off n's neighbourhood. Target: n below about 2 fF. That alone should recover most of the 57 / 65 ps extraction penalty.
-2. **Size the output inverter of x1 like the kit's** (about 0.74 / 1.12 um). Taper x2 and x4: scale the input inverters and TG with nf/2, or add a middle stage, so n is not loaded with nf x the gate.
-3. **Tri-state-inverter muxes: drop the private enable inverters** and drive the stack gates from S and SB directly. This removes 4 transistors, one stage on S->X, and some leakage and area.
-4. **Area:** share diffusion (rail contacts) between adjacent blocks. Use uncontacted series gates where a net has no other connection. Allow Metal1-only joins between neighbouring blocks.
-5. Re-run `python -m bench.mux_compare --report reports/mux_vs_kit.md` after each change. The `(cdl)` rows show the ceiling the topology allows.
+The composed TG x2/x4 (input inverters, a TG pair, one widened output inverter; 23.6 and 30.8
+um2) were slower than the x1 at every load: only the output inverter was scaled, so the
+minimum input stage and TG drove nf x the gate load on n, and their Metal2 trunk put 5 fF of
+wiring on n. Both are replaced by the compact generator above. The clocked-inverter cells
+are still composed: each tri-state stage makes its own enable from S with a private inverter
+(extra stage on S->X), the blocks do not share rail contacts (10/12/15 sites), and S / SB
+carry about 5 fF of Metal2 each (C(S) 11.7 fF against the kit's 7.0 fF).
