@@ -31,7 +31,7 @@ setup: $(VENV)/.installed tools
 
 build: setup
 	@$(PY) -m flintmux build
-	@$(PY) -m flintmux.lef
+	@$(PY) -m flintmux.views.lef
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@

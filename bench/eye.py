@@ -24,7 +24,7 @@ Stimulus (one ngspice process per serialiser x corner x rate)
   (sg13g2_buf_2 -> sg13g2_buf_4 was tried for the clock: at slow it cannot
   pass a 6 GHz clock, the pin stops toggling, so the bench measured the driver.)
 * Load on Y: 10 fF to ground plus the input of a kit sg13g2_inv_2 (its output open).
-* Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (flintmux.funcsim.CORNERS).
+* Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C (flintmux.verify.funcsim.CORNERS).
 
 Measurements (all at the VDD/2 crossing of Y, from ``wrdata`` of v(y), v(ck), v(d0), v(d1))
 ----------------------------------------------------------------------------------------
@@ -78,9 +78,10 @@ from pathlib import Path
 
 import numpy as np
 
-from flintmux import prbs, usable_cpus
+from flintmux import usable_cpus
+from flintmux.char import prbs
 from flintmux.errors import FlowError
-from flintmux.funcsim import CORNERS, PDK_NAME, rewrite_spice, subckt_ports
+from flintmux.verify.funcsim import CORNERS, PDK_NAME, rewrite_spice, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD_EYE = ROOT / "build" / "eye"
@@ -179,9 +180,9 @@ def kitref(name: str = "kitref_sermux", outdir: Path = BUILD_EYE / "kitref") -> 
 
 def from_library(name: str, outdir: Path = BUILD_EYE / "ext") -> Serialiser:
     """Build one of our cells, extract it with Magic, return it as a bench subject."""
-    from flintmux.build import build_cell
-    from flintmux.library import get
-    from flintmux.verify import extract
+    from flintmux.layout.build import build_cell
+    from flintmux.layout.library import get
+    from flintmux.verify.kit import extract
     spec = get(name)
     net = extract(name, build_cell(spec), outdir / name)
     return Serialiser(name, net, name)

@@ -2,8 +2,8 @@
 
 Subjects
 --------
-* ours: built from the generator (flintmux.build.build_cell) and Magic-extracted
-  (flintmux.verify.extract, C to ground and coupling, no R) into build/bench/mux/.
+* ours: built from the generator (flintmux.layout.build.build_cell) and Magic-extracted
+  (flintmux.verify.kit.extract, C to ground and coupling, no R) into build/bench/mux/.
 * kit, schematic: the subckts of sg13g2_stdcell.spice, copied into build/ at run time.
 * kit, extracted: the same kit cells extracted from the kit GDS with the same Magic
   commands, so "ours vs kit" compares extracted with extracted.
@@ -51,7 +51,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from flintmux.errors import FlowError  # noqa: E402
-from flintmux.funcsim import CORNERS, PDK_NAME, rewrite_spice, subckt_ports  # noqa: E402
+from flintmux.verify.funcsim import CORNERS, PDK_NAME, rewrite_spice, subckt_ports  # noqa: E402
 
 BUILD_BENCH = ROOT / "build" / "bench"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK_NAME
@@ -111,7 +111,7 @@ def kit_area(cell: str) -> float:
 def gds_area(gds: Path, cell: str) -> tuple[float, float]:
     """(width, height) in um of the prBoundary of `cell` in `gds`."""
     import klayout.db as db
-    from flintmux.tech import LAYERS
+    from flintmux.layout.tech import LAYERS
     ly = db.Layout()
     ly.read(str(gds))
     box = ly.cell(cell).bbox_per_layer(ly.layer(*LAYERS["prBoundary"]))
@@ -131,9 +131,9 @@ class Subject:
 
 def ours(name: str, outdir: Path) -> Subject:
     """Build + Magic-extract one of our cells; netlist rewritten for the kit models."""
-    from flintmux.build import build_cell
-    from flintmux.library import get
-    from flintmux.verify import extract
+    from flintmux.layout.build import build_cell
+    from flintmux.layout.library import get
+    from flintmux.verify.kit import extract
     spec = get(name)
     gds = build_cell(spec, outdir / name / "gds")
     net = extract(name, gds, outdir / name / "ext")
@@ -144,7 +144,7 @@ def ours(name: str, outdir: Path) -> Subject:
 
 
 def kit_extracted(cell: str, outdir: Path) -> Subject:
-    from flintmux.verify import extract
+    from flintmux.verify.kit import extract
     net = extract(cell, need(KIT_GDS, "kit GDS"), outdir / "kitext" / cell)
     ready = outdir / "kitext" / f"{cell}_sim.spice"
     # renamed so the schematic subckt of the same name can sit in the same deck
@@ -315,7 +315,7 @@ def stages(workdir: Path = BUILD_BENCH / "mux" / "stages", corner: str = "typ") 
     """Where the delay goes: the hand-written CDL (no parasitics) of the x1 muxes and the kit
     mux2_1 schematic, 50 % crossing time of every node on the A0 and S+ paths, 10 fF on X.
     Returns {cell: {arc: [(node, rise-input ps, fall-input ps) ...]}} cumulative from the input."""
-    from flintmux.library import get
+    from flintmux.layout.library import get
     c = CORNERS[corner]
     vdd = float(c["vdd"])
     workdir.mkdir(parents=True, exist_ok=True)
@@ -433,7 +433,7 @@ def markdown(results: dict, order: list[str], seconds: float) -> str:
 
 def cdl_subject(name: str, outdir: Path) -> Subject:
     """Our hand-written CDL (no parasitics), subckt renamed <name>_cdl: the topology alone."""
-    from flintmux.library import get
+    from flintmux.layout.library import get
     outdir.mkdir(parents=True, exist_ok=True)
     text = rewrite_spice(get(name).cdl.read_text())[0]
     p = outdir / f"{name}_cdl.spice"

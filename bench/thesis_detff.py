@@ -72,7 +72,7 @@ from bench.mux_compare import (BUILD_BENCH, KIT_GDS, Subject, corner_header, gds
                                kit_area, kit_subckt, need, parse_values, run_ngspice, write_report)
 from flintmux import usable_cpus  # noqa: E402
 from flintmux.errors import FlowError  # noqa: E402
-from flintmux.funcsim import CORNERS, rewrite_spice  # noqa: E402
+from flintmux.verify.funcsim import CORNERS, rewrite_spice  # noqa: E402
 
 WORK = BUILD_BENCH / "detff"
 FREQ = 500e6
@@ -193,9 +193,9 @@ def source_pwl(events, vdd: float, skew: float) -> str:
 
 # --------------------------------------------------------------- subjects ----
 def our_subject(name: str, outdir: Path) -> Subject:
-    from flintmux.build import build_cell
-    from flintmux.library import get
-    from flintmux.verify import extract
+    from flintmux.layout.build import build_cell
+    from flintmux.layout.library import get
+    from flintmux.verify.kit import extract
     gds = build_cell(get(name), outdir / name / "gds")
     net = extract(name, gds, outdir / name / "ext")
     w, h = gds_area(gds, name)
@@ -213,7 +213,7 @@ def kit_files(outdir: Path, extracted: bool) -> Path:
                     "kit netlist").read_text()
         p.write_text("* copied at run time from the kit netlist\n" + "".join(kit_subckt(c, text) for c in KIT_CELLS))
         return p
-    from flintmux.verify import extract
+    from flintmux.verify.kit import extract
     body = ["* kit cells Magic-extracted from the kit GDS at run time, renamed <cell>_ext"]
     for c in KIT_CELLS:
         net = extract(c, need(KIT_GDS, "kit GDS"), outdir / "kitext" / c)
@@ -227,7 +227,7 @@ def kit_files(outdir: Path, extracted: bool) -> Path:
 def kit_serialiser(outdir: Path, extracted: bool) -> tuple[Subject, Path]:
     cells = kit_files(outdir, extracted)
     name = "kitser_ext" if extracted else "kitser"
-    from flintmux.funcsim import subckt_ports
+    from flintmux.verify.funcsim import subckt_ports
     text = cells.read_text()
     sfx = "_ext" if extracted else ""
     body = [f"* kit-cell half-rate serialiser: sg13g2_inv_1 on CK, 2 x sg13g2_dlhq_1 (transparent while",
@@ -376,7 +376,7 @@ def analyse(wave: Path, subjects, corner: str, st: Stimulus, rs: Stimulus, vals:
 
 def cdl_subject(name: str, outdir: Path) -> Subject:
     """Our hand-written CDL (the LVS reference, no parasitics): topology without layout."""
-    from flintmux.library import get
+    from flintmux.layout.library import get
     outdir.mkdir(parents=True, exist_ok=True)
     p = outdir / f"{name}_cdl.spice"
     text = rewrite_spice(get(name).cdl.read_text())[0]

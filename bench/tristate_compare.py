@@ -48,7 +48,7 @@ from bench.mux_compare import (BUILD_BENCH, Subject, corner_header, instance,  #
                                kit_extracted, kit_schematic, ours, parse_values,
                                run_ngspice, write_kit_cells)
 from flintmux.errors import FlowError  # noqa: E402
-from flintmux.funcsim import CORNERS  # noqa: E402
+from flintmux.verify.funcsim import CORNERS  # noqa: E402
 
 OURS = ["flintmux_tinv_1", "flintmux_tinv_4", "flintmux_tinv_16",
         "flintmux_tbuf_1", "flintmux_tbuf_4", "flintmux_tbuf_16"]
@@ -215,10 +215,10 @@ VARIANT = ("flintmux_tinv_16", "flintmux_tinv_16 A-at-Y (not shipped)",
 
 def variant(outdir: Path) -> Subject:
     """Build + Magic-extract VARIANT from the generator; subckt renamed <cell>_var."""
-    from flintmux.build import atomic_write_layout
-    from flintmux.funcsim import rewrite_spice
-    from flintmux.generators.tristate import tristate
-    from flintmux.verify import extract
+    from flintmux.layout.build import atomic_write_layout
+    from flintmux.verify.funcsim import rewrite_spice
+    from flintmux.layout.generators.tristate import tristate
+    from flintmux.verify.kit import extract
     from bench.mux_compare import gds_area
     name, label, params = VARIANT
     cell = tristate(name=name, **params)
@@ -240,8 +240,8 @@ def variant(outdir: Path) -> Subject:
 def z_check(outdir: Path) -> dict[str, str]:
     """The harness's Z check (funcsim, typ and slow) on each of ours and on the variant:
     'pass', or the worst sampled level of the copy that should have floated away."""
-    from flintmux.funcsim import functional_check
-    from flintmux.library import get
+    from flintmux.verify.funcsim import functional_check
+    from flintmux.layout.library import get
     res = {}
     for subj in _Z_SUBJECTS:
         cell, net = _ZNET.get(subj.label, (subj.cell, subj.spice))

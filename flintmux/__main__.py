@@ -9,11 +9,11 @@ import argparse
 import sys
 import time
 
-from .errors import FlowError
+from flintmux.errors import FlowError
 
 
 def _cmd_build(cells) -> int:
-    from .build import build_cell
+    from flintmux.layout.build import build_cell
     for spec in cells:
         t = time.monotonic()
         path = build_cell(spec)
@@ -22,8 +22,8 @@ def _cmd_build(cells) -> int:
 
 
 def _cmd_drc(cells) -> int:
-    from .build import build_cell
-    from .verify import run_drc
+    from flintmux.layout.build import build_cell
+    from flintmux.verify.kit import run_drc
     t = time.monotonic()
     res = run_drc({s.name: build_cell(s) for s in cells})
     for k, n in sorted(res.by_block.items()):
@@ -33,8 +33,8 @@ def _cmd_drc(cells) -> int:
 
 
 def _cmd_lvs(cells) -> int:
-    from .build import BUILD, build_cell
-    from .verify import run_lvs
+    from flintmux.layout.build import BUILD, build_cell
+    from flintmux.verify.kit import run_lvs
     bad = 0
     for s in cells:
         t = time.monotonic()
@@ -45,9 +45,9 @@ def _cmd_lvs(cells) -> int:
 
 
 def _cmd_sim(cells) -> int:
-    from .build import BUILD, build_cell
-    from .funcsim import functional_check
-    from .verify import extract
+    from flintmux.layout.build import BUILD, build_cell
+    from flintmux.verify.funcsim import functional_check
+    from flintmux.verify.kit import extract
     bad = 0
     for s in cells:
         net = extract(s.name, build_cell(s), BUILD / "ext" / s.name)
@@ -68,7 +68,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     a = ap.parse_args(argv)
     try:
-        from .library import select
+        from flintmux.layout.library import select
         cells = select(a.cells)
         return {"build": _cmd_build, "drc": _cmd_drc, "lvs": _cmd_lvs, "sim": _cmd_sim}[a.command](cells)
     except (FlowError, ValueError) as exc:

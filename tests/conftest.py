@@ -7,8 +7,8 @@ import time
 
 import pytest
 
-from flintmux.build import BUILD, build_cell
-from flintmux.library import CELLS
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.library import CELLS
 
 SUMMARY: dict[tuple[str, str], str] = {}
 
@@ -66,7 +66,7 @@ def gds():
 
 @pytest.fixture(scope="session")
 def drc(gds):
-    from flintmux.verify import run_drc
+    from flintmux.verify.kit import run_drc
     t = time.monotonic()
     res = run_drc(gds)
     res.seconds = time.monotonic() - t

@@ -11,9 +11,9 @@ import time
 
 import pytest
 
-from flintmux import block
+from flintmux.block import flow as block
 from flintmux.errors import FlowError
-from flintmux.library import CELLS
+from flintmux.layout.library import CELLS
 
 TIMES: dict[str, float] = {}
 
@@ -72,7 +72,7 @@ def _need(r: Tx4, what):
 def test_every_row_cell_has_block_views():
     miss = block.missing_views()
     assert not miss, ("the block needs LEF, CDL, Verilog and typ+slow Liberty for every row cell; missing:\n  "
-                      + "\n  ".join(miss) + "\n(python -m flintmux.lef / python -m flintmux.char)")
+                      + "\n  ".join(miss) + "\n(python -m flintmux.views.lef / python -m flintmux.char)")
 
 
 def test_netlist_is_generated_from_the_library(monkeypatch):

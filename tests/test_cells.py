@@ -5,10 +5,10 @@ from __future__ import annotations
 import pytest
 
 from conftest import record
-from flintmux.build import BUILD
-from flintmux.funcsim import functional_check
-from flintmux.library import CELLS
-from flintmux.verify import extract, run_lvs
+from flintmux.layout.build import BUILD
+from flintmux.verify.funcsim import functional_check
+from flintmux.layout.library import CELLS
+from flintmux.verify.kit import extract, run_lvs
 
 NAMES = sorted(CELLS)
 

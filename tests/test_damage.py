@@ -13,12 +13,12 @@ from __future__ import annotations
 import pytest
 
 from conftest import record_damage
-from flintmux.build import BUILD
-from flintmux.damage import remove_via, spacing_cut, swap_labels
+from flintmux.layout.build import BUILD
+from flintmux.verify.damage import remove_via, spacing_cut, swap_labels
 from flintmux.errors import FlowError
-from flintmux.funcsim import functional_check
-from flintmux.library import CELLS
-from flintmux.verify import extract, run_drc, run_lvs
+from flintmux.verify.funcsim import functional_check
+from flintmux.layout.library import CELLS
+from flintmux.verify.kit import extract, run_drc, run_lvs
 
 NAMES = sorted(CELLS)
 DMG = BUILD / "damage" / "matrix"

@@ -5,18 +5,18 @@ import re
 
 import pytest
 
-from flintmux import datasheet
-from flintmux.datasheet import render
-from flintmux.library import CELLS
+from flintmux.views import datasheet
+from flintmux.views.datasheet import render
+from flintmux.layout.library import CELLS
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_datasheet_matches_views(name):
     spec = CELLS[name]
     path = spec.folder / "datasheet.md"
-    assert path.is_file(), f"{path} missing; run `python -m flintmux.datasheet {name}` and commit it"
+    assert path.is_file(), f"{path} missing; run `python -m flintmux.views.datasheet {name}` and commit it"
     assert path.read_text() == render(spec), \
-        f"{path} is stale (Liberty/LEF changed); run `python -m flintmux.datasheet {name}` and commit it"
+        f"{path} is stale (Liberty/LEF changed); run `python -m flintmux.views.datasheet {name}` and commit it"
 
 
 def test_datasheet_is_one_page():

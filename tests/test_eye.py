@@ -22,7 +22,7 @@ import numpy as np
 import pytest
 
 from bench import eye
-from flintmux.library import CELLS
+from flintmux.layout.library import CELLS
 
 SERMUX = sorted(n for n in CELLS if n.startswith("flintmux_sermux_"))
 CORNERS = ("typ", "slow")
@@ -164,7 +164,7 @@ def test_kitref_eye_open(sims):
     assert r.png is not None and r.png.is_file()
 
 
-@pytest.mark.skipif(not SERMUX, reason="no flintmux_sermux_* cell in flintmux.library.CELLS yet "
+@pytest.mark.skipif(not SERMUX, reason="no flintmux_sermux_* cell in flintmux.layout.library.CELLS yet "
                                        "(the serialising mux is still being drawn)")
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", SERMUX or ["none"])

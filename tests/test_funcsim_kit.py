@@ -1,4 +1,4 @@
-"""Functional checks of flintmux.funcsim against IHP SG13G2 kit cells.
+"""Functional checks of flintmux.verify.funcsim against IHP SG13G2 kit cells.
 
 Kit netlists/models are extracted into tmp_path at test time (never committed).
 """
@@ -13,8 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from flintmux import funcsim
-from flintmux.funcsim import FlowError, functional_check
+from flintmux.verify import funcsim
+from flintmux.verify.funcsim import FlowError, functional_check
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -138,7 +138,7 @@ def test_missing_ngspice_is_flow_error(tmp_path, monkeypatch):
 def test_cli_exit_codes(tmp_path):
     root = Path(__file__).resolve().parents[1]
     sp, vp = _cell_files(tmp_path, EINV["cell"])
-    args = [sys.executable, "-m", "flintmux.funcsim", "--cell", EINV["cell"], "--spice", str(sp),
+    args = [sys.executable, "-m", "flintmux.verify.funcsim", "--cell", EINV["cell"], "--spice", str(sp),
             "--verilog", str(vp), "--inputs", "A,TE_B", "--outputs", "Z", "--corner", "typ",
             "--workdir", str(tmp_path / "w")]
     r = subprocess.run(args, capture_output=True, text=True, cwd=root)

@@ -3,10 +3,10 @@ from __future__ import annotations
 
 import shutil
 
-from flintmux.build import BUILD
-from flintmux.damage import change_gate_net, spacing_cut
-from flintmux.library import get
-from flintmux.verify import run_drc, run_lvs
+from flintmux.layout.build import BUILD
+from flintmux.verify.damage import change_gate_net, spacing_cut
+from flintmux.layout.library import get
+from flintmux.verify.kit import run_drc, run_lvs
 
 PILOT = "flintmux_tinv_1"
 DMG = BUILD / "damage"

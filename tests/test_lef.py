@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from flintmux.build import BUILD
-from flintmux.lef import (MACRO_STYLE, antenna, check_against_layout, lef_path, lef_text,
+from flintmux.layout.build import BUILD
+from flintmux.views.lef import (MACRO_STYLE, antenna, check_against_layout, lef_path, lef_text,
                           macro_text, move_pin_rect, parse_lef, read_layout)
-from flintmux.library import CELLS
-from flintmux.tech import kit_file
-from flintmux.template import load as load_template
-from flintmux.verify import need_tool
+from flintmux.layout.library import CELLS
+from flintmux.layout.tech import kit_file
+from flintmux.layout.template import load as load_template
+from flintmux.verify.kit import need_tool
 
 NAMES = sorted(CELLS)
 OUT = BUILD / "lef"
@@ -26,13 +26,13 @@ DMG = BUILD / "damage" / "lef"
 def test_committed_lef_equals_regenerated(name, gds):
     spec = CELLS[name]
     committed = lef_path(spec)
-    assert committed.is_file(), f"{committed} missing; run `python -m flintmux.lef {name}` and commit it"
+    assert committed.is_file(), f"{committed} missing; run `python -m flintmux.views.lef {name}` and commit it"
     fresh = lef_text(spec, gds[name])
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"{name}.lef").write_text(fresh)
     assert committed.read_bytes() == fresh.encode(), (
         f"{committed} differs from the LEF regenerated from the layout ({OUT / (name + '.lef')}); "
-        f"run `python -m flintmux.lef {name}` and commit it")
+        f"run `python -m flintmux.views.lef {name}` and commit it")
 
 
 @pytest.mark.parametrize("name", NAMES)

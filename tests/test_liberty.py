@@ -17,11 +17,12 @@ from pathlib import Path
 import pytest
 
 from conftest import REGEN, REGEN_LOG, record, start_characterization
-from flintmux import char, liberty
-from flintmux.build import BUILD, build_cell
-from flintmux.library import CELLS
-from flintmux.template import ROOT
-from flintmux.verify import extract
+from flintmux.char import core as char
+from flintmux.views import liberty
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.library import CELLS
+from flintmux.layout.template import ROOT
+from flintmux.verify.kit import extract
 
 PILOT = "flintmux_tinv_1"
 CORNERS = list(char.CORNERS)

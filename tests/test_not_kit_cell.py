@@ -9,10 +9,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from flintmux.build import BUILD
-from flintmux.tech import LAYERS, kit_file
-from flintmux.template import ROOT, load as load_template
-from flintmux.xor import check, kit_cells, load_library, print_report
+from flintmux.layout.build import BUILD
+from flintmux.layout.tech import LAYERS, kit_file
+from flintmux.layout.template import ROOT, load as load_template
+from flintmux.verify.xor import check, kit_cells, load_library, print_report
 
 DMG = BUILD / "damage" / "xor"
 
@@ -94,7 +94,7 @@ def test_near_copy_is_not_equal_but_closest():
 def test_cli_exit_status_on_a_copy():
     name = "flintmux_fake_sg13g2_einvn_2"
     path = _fake("stdcell_gds", "sg13g2_einvn_2", name)
-    r = subprocess.run([sys.executable, "-m", "flintmux.xor", "--gds", str(path)],
+    r = subprocess.run([sys.executable, "-m", "flintmux.verify.xor", "--gds", str(path)],
                        capture_output=True, text=True, cwd=ROOT, timeout=300)
     assert r.returncode == 1, r.stdout + r.stderr
     assert "EQUAL" in r.stdout and "sg13g2_einvn_2" in r.stdout

@@ -1,12 +1,12 @@
 """The committed PRBS7 pattern is the generator's output and is a true PRBS7."""
 from __future__ import annotations
 
-from flintmux import prbs
+from flintmux.char import prbs
 
 
 def test_committed_file_equals_generator():
     assert prbs.CASE_FILE.read_text() == prbs.render(), \
-        "tests/cases/prbs7.txt differs from the generator; run `python -m flintmux.prbs`"
+        "tests/cases/prbs7.txt differs from the generator; run `python -m flintmux.char.prbs`"
     assert prbs.load() == prbs.prbs7()
 
 

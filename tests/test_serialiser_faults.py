@@ -10,12 +10,12 @@ from __future__ import annotations
 
 import pytest
 
-from flintmux.build import BUILD
-from flintmux.damage import remove_via, swap_labels
+from flintmux.layout.build import BUILD
+from flintmux.verify.damage import remove_via, swap_labels
 from flintmux.errors import FlowError
-from flintmux.funcsim import functional_check
-from flintmux.library import CELLS
-from flintmux.verify import extract
+from flintmux.verify.funcsim import functional_check
+from flintmux.layout.library import CELLS
+from flintmux.verify.kit import extract
 
 SERMUX = sorted(n for n in CELLS if n.startswith("flintmux_sermux_"))
 DMG = BUILD / "damage" / "sermux"

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from flintmux import template
+from flintmux.layout import template
 from flintmux.errors import FlowError
-from flintmux.tech import kit_file
+from flintmux.layout.tech import kit_file
 
 CASES = Path(__file__).parent / "cases"
 

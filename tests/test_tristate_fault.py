@@ -8,7 +8,7 @@ produces a layout that is DRC clean, extracts the same transistors and looks rig
 Swapping the gate wiring instead would take a redesign of the routing, not a slip.
 
 The copy is Magic-extracted and run through the same extracted-sim-vs-Verilog
-check as `make check` (flintmux.funcsim.functional_check, typ corner). With the
+check as `make check` (flintmux.verify.funcsim.functional_check, typ corner). With the
 labels swapped, the bench drives the enable through "A" and the data through
 "TE_B", so the cell is enabled when A = 0 and drives Y from TE_B:
 
@@ -27,11 +27,11 @@ from __future__ import annotations
 
 import pytest
 
-from flintmux.build import BUILD
-from flintmux.damage import swap_labels
-from flintmux.funcsim import functional_check
-from flintmux.library import get
-from flintmux.verify import extract
+from flintmux.layout.build import BUILD
+from flintmux.verify.damage import swap_labels
+from flintmux.verify.funcsim import functional_check
+from flintmux.layout.library import get
+from flintmux.verify.kit import extract
 
 FAMILY = ["flintmux_tinv_1", "flintmux_tinv_4", "flintmux_tinv_16",
           "flintmux_tbuf_1", "flintmux_tbuf_4", "flintmux_tbuf_16"]

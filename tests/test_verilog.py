@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from flintmux import vlint
-from flintmux.build import BUILD
-from flintmux.library import CELLS, CELLS_DIR
+from flintmux.verify import vlint
+from flintmux.layout.build import BUILD
+from flintmux.layout.library import CELLS, CELLS_DIR
 
 MODELS = sorted(p for p in CELLS_DIR.glob("*/*.v") if p.stem == p.parent.name)
 IDS = [p.stem for p in MODELS]

@@ -51,10 +51,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import usable_cpus
-from .errors import FlowError
-from .library import CELLS, CellSpec
-from .template import ROOT
+from flintmux import usable_cpus
+from flintmux.errors import FlowError
+from flintmux.layout.library import CELLS, CellSpec
+from flintmux.layout.template import ROOT
 
 TOP = "flintmux_tx4"
 BLOCK_DIR = ROOT / "blocks" / "tx4"
@@ -128,7 +128,7 @@ def check_views() -> None:
     miss = missing_views()
     if miss:
         raise FlowError("block tx4 needs every row cell's LEF, CDL, Verilog and typ+slow Liberty; missing: "
-                        + "; ".join(miss) + " (run `python -m flintmux.lef` / `python -m flintmux.char`)")
+                        + "; ".join(miss) + " (run `python -m flintmux.views.lef` / `python -m flintmux.char`)")
 
 
 # -------------------------------------------------------------- the design ----
@@ -406,10 +406,10 @@ def write_inputs(d: Design | None = None, allow_missing: bool = False) -> Design
 
     The GDS of each cell is rebuilt from its generator into build/block/tx4/gds/.
     allow_missing (prototyping only, never in make check): a cell without a
-    committed LEF gets one from flintmux.lef into gen/lef/, and a cell without
+    committed LEF gets one from flintmux.views.lef into gen/lef/, and a cell without
     Liberty is left out of the Liberty lists (OpenROAD then sees it as a black box).
     """
-    from .build import build_cell
+    from flintmux.layout.build import build_cell
     d = d or design()
     if not allow_missing:
         check_views()
@@ -424,7 +424,7 @@ def write_inputs(d: Design | None = None, allow_missing: bool = False) -> Design
         gds.append(g)
         lef = v["lef"]
         if not lef.is_file() and allow_missing:
-            from .lef import lef_text
+            from flintmux.views.lef import lef_text
             lef = GEN / "lef" / f"{n}.lef"
             lef.parent.mkdir(parents=True, exist_ok=True)
             lef.write_text(lef_text(spec, g))
@@ -495,8 +495,8 @@ class DrcResult:
 
 def run_drc(gds: Path | None = None) -> DrcResult:
     import klayout.rdb as rdb
-    from .tech import kit_file
-    from .verify import KIT_DRC, kit_python
+    from flintmux.layout.tech import kit_file
+    from flintmux.verify.kit import KIT_DRC, kit_python
     gds = gds or RESULTS / "6_final.gds"
     run_dir = OUT / "drc"
     if run_dir.exists():
@@ -600,8 +600,8 @@ def write_cdl() -> Path:
 
 
 def run_lvs(cdl: Path | None = None, run_dir: Path | None = None) -> LvsResult:
-    from .tech import kit_file
-    from .verify import KIT_LVS, kit_python
+    from flintmux.layout.tech import kit_file
+    from flintmux.verify.kit import KIT_LVS, kit_python
     cdl = cdl or write_cdl()
     run_dir = run_dir or OUT / "lvs"
     if run_dir.exists():

@@ -1,4 +1,4 @@
-"""Not a kit cell: ``python -m flintmux.xor [CELL ...]``.
+"""Not a kit cell: ``python -m flintmux.verify.xor [CELL ...]``.
 
 Every flintmux cell is compared with every cell of the kit's sg13g2_stdcell and
 sg13g2_io libraries by a KLayout XOR of Activ (1/0), GatPoly (5/0) and Metal1
@@ -34,9 +34,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .errors import FlowError
-from .tech import LAYERS, kit_file
-from .template import load as load_template
+from flintmux.errors import FlowError
+from flintmux.layout.tech import LAYERS, kit_file
+from flintmux.layout.template import load as load_template
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 DBU = 0.001
@@ -199,8 +199,8 @@ def check(ours: dict[str, Geo], kit: dict[str, Geo] | None = None) -> Report:
 
 
 def our_cells(names: list[str] | None = None) -> dict[str, Geo]:
-    from .build import build_cell
-    from .library import select
+    from flintmux.layout.build import build_cell
+    from flintmux.layout.library import select
     out = {}
     for spec in select(names):
         out.update(load_library(build_cell(spec), "flintmux", [spec.name]))
@@ -222,7 +222,7 @@ def print_report(rep: Report, out=sys.stdout) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m flintmux.xor", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m flintmux.verify.xor", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     ap.add_argument("--gds", type=Path, help="compare every cell of this GDS instead of the built cells")
     a = ap.parse_args(argv)

@@ -10,8 +10,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import LAYERS, RULES as R, snap
-from .template import row as _row
+from flintmux.layout.tech import LAYERS, RULES as R, snap
+from flintmux.layout.template import row as _row
 
 DBU = 0.001
 

@@ -6,7 +6,7 @@ Every cell is taken from its CellSpec (inputs, outputs, function, three_state);
 there is no per-cell code. For each cell:
 
 * the GDS is rebuilt from its generator and extracted with Magic (C parasitics,
-  flintmux.verify.extract) into build/char/<cell>/;
+  flintmux.verify.kit.extract) into build/char/<cell>/;
 * the logic is read from CellSpec.function / three_state; every input edge that
   changes an output gives an arc: value -> value is ``combinational``, Z -> value
   ``three_state_enable``, value -> Z ``three_state_disable``;
@@ -55,22 +55,11 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import usable_cpus
-from .errors import FlowError
+from flintmux import usable_cpus
+from flintmux.errors import FlowError
 
-PDK_NAME = "ihp-sg13g2"
-
-# Corners named like the kit's Liberty files.
-CORNERS: dict[str, dict] = {
-    "typ_1p20V_25C": dict(lib="mos_tt", vdd=1.20, temp=25.0),
-    "slow_1p08V_125C": dict(lib="mos_ss", vdd=1.08, temp=125.0),
-    "fast_1p32V_m40C": dict(lib="mos_ff", vdd=1.32, temp=-40.0),
-}
-
-# Axes (ns, pF). Slews are kit axis values (0.0186 .. 2.5074 = the kit's max_transition),
-# loads are for drive 1 and scale with the drive factor.
-SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-LOADS_X1 = (0.001, 0.005, 0.02, 0.06, 0.15)
+from flintmux.conditions import CONSTRAINT_SLEWS, CORNERS, LOADS_X1, PDK_NAME, SLEWS
+from flintmux.logic import Expr, sdf_cond, when_expr
 
 R_ENABLE = 10e6          # ohm, holds a Z output at the opposite rail before enable
 R_FORCE = 1.0            # ohm: holds the output at VDD/2 while a driver is disabled
@@ -92,112 +81,6 @@ _POWER = {"vdd", "vpwr", "vcc"}
 _GROUND = {"vss", "vgnd", "gnd"}
 
 
-# --------------------------------------------------------------- logic -------
-class Expr:
-    """A Liberty boolean function: ! ' & * (space) | + ^ ( ) 0 1 and pin names."""
-
-    _TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])|(.))")
-
-    def __init__(self, text: str):
-        self.text = text
-        self.toks = []
-        pos = 0
-        s = text.strip()
-        while pos < len(s):
-            m = self._TOK.match(s, pos)
-            if not m or m.end() == pos:
-                break
-            pos = m.end()
-            if m.group(1):
-                self.toks.append(("id", m.group(1)))
-            elif m.group(2):
-                self.toks.append(("const", int(m.group(2))))
-            elif m.group(3).strip():
-                self.toks.append(("op", m.group(3)))
-        self.i = 0
-        self.tree = self._or()
-        if self.i != len(self.toks):
-            raise FlowError(f"cannot parse function '{text}' (stopped at token {self.i})")
-
-    def _peek(self):
-        return self.toks[self.i] if self.i < len(self.toks) else (None, None)
-
-    def _or(self):
-        node = self._xor()
-        while self._peek() in (("op", "+"), ("op", "|")):
-            self.i += 1
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == ("op", "^"):
-            self.i += 1
-            node = ("xor", node, self._and())
-        return node
-
-    def _and(self):
-        node = self._not()
-        while True:
-            k, v = self._peek()
-            if (k, v) in (("op", "&"), ("op", "*")):
-                self.i += 1
-            elif not (k in ("id", "const") or (k, v) in (("op", "("), ("op", "!"))):
-                return node
-            node = ("and", node, self._not())     # juxtaposition is AND
-
-    def _not(self):
-        if self._peek() == ("op", "!"):
-            self.i += 1
-            node = ("not", self._not())
-        else:
-            node = self._atom()
-        while self._peek() == ("op", "'"):
-            self.i += 1
-            node = ("not", node)
-        return node
-
-    def _atom(self):
-        k, v = self._peek()
-        self.i += 1
-        if k == "id":
-            return ("id", v)
-        if k == "const":
-            return ("const", v)
-        if (k, v) == ("op", "("):
-            node = self._or()
-            if self._peek() != ("op", ")"):
-                raise FlowError(f"unbalanced parentheses in function '{self.text}'")
-            self.i += 1
-            return node
-        raise FlowError(f"unexpected '{v}' in function '{self.text}'")
-
-    def pins(self) -> set[str]:
-        out, stack = set(), [self.tree]
-        while stack:
-            n = stack.pop()
-            if n[0] == "id":
-                out.add(n[1])
-            elif n[0] != "const":
-                stack.extend(n[1:])
-        return out
-
-    def __call__(self, v: dict[str, int]) -> int:
-        def ev(n):
-            op = n[0]
-            if op == "id":
-                if n[1] not in v:
-                    raise FlowError(f"function '{self.text}' uses '{n[1]}', which is not an input")
-                return int(v[n[1]])
-            if op == "const":
-                return n[1]
-            if op == "not":
-                return 1 - ev(n[1])
-            a, b = ev(n[1]), ev(n[2])
-            return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
-        return ev(self.tree)
-
-
 def output_value(spec, out: str, vec: dict[str, int]) -> str:
     """'0', '1' or 'Z' for output `out` of `spec` under input vector `vec`."""
     ts = spec.three_state.get(out)
@@ -206,14 +89,6 @@ def output_value(spec, out: str, vec: dict[str, int]) -> str:
     if out not in spec.function:
         raise FlowError(f"{spec.name}: output {out} has no function in its CellSpec")
     return str(Expr(spec.function[out])(vec))
-
-
-def when_expr(vec: dict[str, int], pins) -> str:
-    return "&".join(p if vec[p] else f"!{p}" for p in pins)
-
-
-def sdf_cond(vec: dict[str, int], pins) -> str:
-    return " && ".join(f"{p} == 1'b{vec[p]}" for p in pins)
 
 
 @dataclass
@@ -430,7 +305,7 @@ def canonical_netlist(text: str) -> str:
 
 
 def subckt_ports(text: str, cell: str) -> list[str]:
-    from .funcsim import subckt_ports as sp
+    from flintmux.verify.funcsim import subckt_ports as sp
     return sp(text, cell)
 
 
@@ -439,7 +314,7 @@ class Characterizer:
     """The sweep of one cell at one corner inside one ngspice process."""
 
     def __init__(self, spec, netlist: Path, corner: str, workdir: Path):
-        from .funcsim import rewrite_spice
+        from flintmux.verify.funcsim import rewrite_spice
         self.spec, self.corner = spec, corner
         self.c = CORNERS[corner]
         self.vdd = float(self.c["vdd"])
@@ -743,8 +618,6 @@ class Characterizer:
 
 
 # --------------------------------------------------------------- sequential ---
-# Constraint axes (ns): constrained (data) pin slew x related (clock) pin slew, 3 x 3.
-CONSTRAINT_SLEWS = (0.0186, 0.3294, 1.263)
 LEAK_SETTLE = 10e-6      # s, leakage read this long after the last clock edge
 LEAK_TMAX = 200e-9       # s, step limit while the leakage settles (no edges there)
 PUSHOUT = 0.10           # setup/hold: clock-to-output may push out by at most 10 %
@@ -1034,14 +907,14 @@ class SeqCharacterizer:
 
 # --------------------------------------------------------------- top level ----
 def char_root() -> Path:
-    from .build import BUILD
+    from flintmux.layout.build import BUILD
     return BUILD / "char"
 
 
 def prepare(spec) -> Path:
     """Rebuild the GDS and extract it with Magic into build/char/<cell>/ (own folder: no races)."""
-    from .build import build_cell
-    from .verify import extract
+    from flintmux.layout.build import build_cell
+    from flintmux.verify.kit import extract
     d = char_root() / spec.name
     gds = build_cell(spec, d / "gds")
     return extract(spec.name, gds, d / "ext")
@@ -1049,7 +922,7 @@ def prepare(spec) -> Path:
 
 def cell_area(spec) -> float:
     import klayout.db as db
-    from .tech import LAYERS
+    from flintmux.layout.tech import LAYERS
     gds = char_root() / spec.name / "gds" / f"{spec.name}.gds"
     ly = db.Layout()
     ly.read(str(gds))
@@ -1060,7 +933,7 @@ def cell_area(spec) -> float:
 
 
 def _job(name: str, netlist: str, corner: str) -> dict:
-    from .library import get
+    from flintmux.layout.library import get
     spec = get(name)
     ch = Characterizer(spec, Path(netlist), corner, char_root() / name / corner)
     return ch.run()
@@ -1068,7 +941,7 @@ def _job(name: str, netlist: str, corner: str) -> dict:
 
 def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=False) -> dict:
     """Characterize `specs` at `corners`; write per-cell and library .lib files under out_root."""
-    from . import liberty
+    from flintmux.views import liberty
     t_all = time.monotonic()
     nets, areas = {}, {}
     for s in specs:
@@ -1092,7 +965,7 @@ def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=
             (char_root() / n / f"{c}.json").write_text(json.dumps(r, indent=1, sort_keys=True))
             if not quiet:
                 print(f"[char]  {n:24s} {c:16s} {r['ntran']:4d} transients ({r['seconds']:.1f}s)", flush=True)
-    from .library import get
+    from flintmux.layout.library import get
     for (n, c), r in sorted(results.items()):
         path = out_root / "cells" / n / f"{n}_{c}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -1108,8 +981,8 @@ def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=
 
 
 def main(argv=None) -> int:
-    from .library import select
-    from .template import ROOT
+    from flintmux.layout.library import select
+    from flintmux.layout.template import ROOT
     ap = argparse.ArgumentParser(prog="python -m flintmux.char", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS),

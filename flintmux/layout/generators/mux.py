@@ -17,7 +17,7 @@ sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a latch on
 """
 from __future__ import annotations
 
-from .blocks import compose
+from flintmux.layout.generators.blocks import compose
 
 # Strip widths: the largest that keep both gate-contact tracks (blocks.plan);
 # drive is set by output-inverter fingers.

@@ -7,10 +7,10 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .errors import FlowError
-from .tech import kit_file
+from flintmux.errors import FlowError
+from flintmux.layout.tech import kit_file
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]   # the repository: flintmux/layout/template.py
 TEMPLATE = ROOT / "template" / "flintmux.toml"
 
 

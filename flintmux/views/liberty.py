@@ -1,4 +1,4 @@
-"""Liberty writer (and a small table reader) for flintmux.char results.
+"""Liberty writer (and a small table reader) for flintmux.char.core results.
 
 Layout follows the kit's sg13g2_stdcell_<corner>.lib: same units, thresholds and
 attribute order, tables with their own index_1/index_2. Numbers are written with
@@ -12,7 +12,8 @@ import re
 from decimal import Decimal
 from pathlib import Path
 
-from .char import CONSTRAINT_SLEWS, CORNERS, SLEWS, LOADS_X1, Expr, sdf_cond, when_expr
+from flintmux.conditions import CONSTRAINT_SLEWS, CORNERS, LOADS_X1, SLEWS
+from flintmux.logic import Expr, sdf_cond, when_expr
 
 SIG = 4
 
@@ -295,7 +296,7 @@ def _disable_edge_rises(ts: Expr, pin: str, side: dict) -> bool:
 
 
 def seq_cell_group(spec, res, area: float) -> str:
-    """A clocked cell (flintmux.char.SeqCharacterizer): one ``ff`` group per launching edge
+    """A clocked cell (flintmux.char.core.SeqCharacterizer): one ``ff`` group per launching edge
     (``clocked_on`` the clock or its complement, ``next_state`` the data pin), the output
     function selecting the flop of the current clock phase, rising_edge/falling_edge arcs
     from the clock, setup/hold constraints on the data pins, ``clock : true`` on the clock."""
@@ -369,7 +370,7 @@ def library_path(root: Path, corner: str) -> Path:
 
 def assemble(root: Path, corner: str) -> Path:
     """lib/flintmux_<corner>.lib from every library cell's per-cell file (sorted by name)."""
-    from .library import CELLS
+    from flintmux.layout.library import CELLS
     body, seq = [], False
     for name in sorted(CELLS):
         p = cell_lib_path(root, name, corner)
@@ -380,7 +381,7 @@ def assemble(root: Path, corner: str) -> Path:
         seq = seq or bool(CELLS[name].sequential)
         h = header(lib_name(corner, name), corner, bool(CELLS[name].sequential))
         if not text.startswith(h) or not text.endswith(FOOTER):
-            raise ValueError(f"{p} was not written by this version of flintmux.liberty; re-run flintmux.char")
+            raise ValueError(f"{p} was not written by this version of flintmux.views.liberty; re-run python -m flintmux.char")
         body.append(text[len(h):-len(FOOTER)])
     out = library_path(root, corner)
     out.parent.mkdir(parents=True, exist_ok=True)

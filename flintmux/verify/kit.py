@@ -10,7 +10,7 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
           run_lvs.py exits 0 on a mismatch, so its log is parsed.
 * EXT  -- Magic with the kit's magicrc: extract all, C parasitics to ground and
           coupling (cthresh 0), written as X-device SPICE for the kit models.
-* SIM  -- flintmux.funcsim: the extracted netlist in ngspice vs the Verilog
+* SIM  -- flintmux.verify.funcsim: the extracted netlist in ngspice vs the Verilog
           model in iverilog, at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C).
 """
 from __future__ import annotations
@@ -25,12 +25,12 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from . import usable_cpus
-from .build import BUILD, GDS_DIR, atomic_write_layout, build_cell
-from .errors import FlowError
-from .library import CellSpec
-from .tech import kit_file, kit_root
-from .template import load as load_template
+from flintmux import usable_cpus
+from flintmux.layout.build import BUILD, GDS_DIR, atomic_write_layout, build_cell
+from flintmux.errors import FlowError
+from flintmux.layout.library import CellSpec
+from flintmux.layout.tech import kit_file, kit_root
+from flintmux.layout.template import load as load_template
 
 KIT_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 KIT_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"

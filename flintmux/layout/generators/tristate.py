@@ -37,9 +37,9 @@ from __future__ import annotations
 
 import math
 
-from ..draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
-from ..tech import RULES as R, snap
-from ..template import row as _row
+from flintmux.layout.draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
+from flintmux.layout.tech import RULES as R, snap
+from flintmux.layout.template import row as _row
 
 L_G = R["Gat.a"]
 # contact column beside a gate that carries no Metal1 over the strips

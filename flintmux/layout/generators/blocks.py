@@ -17,9 +17,9 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from ..draw import CONT_TO_GATE, END_EXT, GATE_TO_GATE, POLY_PAD, RowCell
-from ..tech import RULES as R, snap
-from ..template import row as _row
+from flintmux.layout.draw import CONT_TO_GATE, END_EXT, GATE_TO_GATE, POLY_PAD, RowCell
+from flintmux.layout.tech import RULES as R, snap
+from flintmux.layout.template import row as _row
 
 Box = tuple[float, float, float, float]
 

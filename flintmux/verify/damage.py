@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import GRID, LAYERS, RULES
+from flintmux.layout.tech import GRID, LAYERS, RULES
 
 
 def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: str = "M1.b",

@@ -27,8 +27,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from .tech import kit_file
-from .verify import need_tool
+from flintmux.layout.tech import kit_file
+from flintmux.verify.kit import need_tool
 
 KIT_V = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 KIT_UDP = "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"

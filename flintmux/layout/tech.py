@@ -10,7 +10,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from .errors import FlowError
+from flintmux.errors import FlowError
 
 try:
     from c4m.pdk import ihpsg13g2 as _c4m

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .library import CellSpec
-from .template import ROOT
+from flintmux.layout.library import CellSpec
+from flintmux.layout.template import ROOT
 
 BUILD = ROOT / "build"
 GDS_DIR = BUILD / "gds"

@@ -9,7 +9,7 @@ Fibonacci LFSR, 7-bit state ``s``; every step
 From a non-zero seed the state runs through all 127 non-zero values, so the
 output has period 127 with 64 ones and 63 zeros.
 
-``python -m flintmux.prbs`` regenerates tests/cases/prbs7.txt (one period).
+``python -m flintmux.char.prbs`` regenerates tests/cases/prbs7.txt (one period).
 """
 from __future__ import annotations
 
@@ -20,7 +20,7 @@ ORDER = 7
 TAPS = (7, 6)          # x^7 + x^6 + 1
 SEED = 0x7F            # all ones
 PERIOD = 2 ** ORDER - 1
-CASE_FILE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "prbs7.txt"
+CASE_FILE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "prbs7.txt"
 
 
 def lfsr_states(n: int, seed: int = SEED):
@@ -41,7 +41,7 @@ def prbs7(n: int = PERIOD, seed: int = SEED) -> list[int]:
 def render(bits: list[int] | None = None) -> str:
     bits = prbs7() if bits is None else bits
     return ("# PRBS7, x^7 + x^6 + 1, Fibonacci LFSR, seed 0b1111111 (all ones)\n"
-            "# one period (127 bits), first bit first; written by `python -m flintmux.prbs`\n"
+            "# one period (127 bits), first bit first; written by `python -m flintmux.char.prbs`\n"
             + "".join(str(b) for b in bits) + "\n")
 
 

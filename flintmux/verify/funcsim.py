@@ -26,15 +26,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import FlowError
+from flintmux.conditions import CORNERS as KIT_CORNERS, PDK_NAME, SHORT
+from flintmux.errors import FlowError
 
 
-CORNERS = {
-    "typ": dict(lib="mos_tt", vdd=1.20, temp=25),
-    "slow": dict(lib="mos_ss", vdd=1.08, temp=125),
-}
-
-PDK_NAME = "ihp-sg13g2"
+# the functional checks run at the typical and the slow corner of flintmux.conditions
+CORNERS = {short: KIT_CORNERS[SHORT[short]] for short in ("typ", "slow")}
 SLOT_S = 2e-9          # time each vector is held
 EDGE_S = 50e-12        # input ramp
 SAMPLE_BEFORE_S = 100e-12  # sample this long before the end of a slot
@@ -392,7 +389,7 @@ def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m flintmux.funcsim",
+    ap = argparse.ArgumentParser(prog="python -m flintmux.verify.funcsim",
                                  description="Compare a cell's SPICE subckt against its Verilog model.")
     ap.add_argument("--cell", required=True)
     ap.add_argument("--spice", required=True, type=Path)

@@ -5,7 +5,7 @@ power figure from our Liberty (typ and slow), the comparison from the kit's
 Liberty and LEF at the same slew and load. Nothing here is typed by hand, so a
 datasheet can never disagree with the Liberty it describes.
 
-    python -m flintmux.datasheet [CELL ...]   # writes cells/<name>/datasheet.md
+    python -m flintmux.views.datasheet [CELL ...]   # writes cells/<name>/datasheet.md
 """
 from __future__ import annotations
 
@@ -15,11 +15,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import libread as L
-from .errors import FlowError
-from .library import CELLS_DIR, CellSpec, select
-from .template import load as load_template
-from .tech import kit_file
+from flintmux.views import libread as L
+from flintmux.errors import FlowError
+from flintmux.layout.library import CELLS_DIR, CellSpec, select
+from flintmux.layout.template import load as load_template
+from flintmux.layout.tech import kit_file
 
 SLEW_NS = 0.05      # datasheet point: 50 ps input slew (20-80 %) ...
 LOAD_PF = 0.010     # ... and 10 fF load, the kit comparison point of FLOW_NOTES
@@ -37,7 +37,7 @@ def kit_lib(corner: str) -> L.Group:
 
 
 def lef_size(lef: Path, macro: str) -> tuple[float, float]:
-    from .template import lef_macro_size
+    from flintmux.layout.template import lef_macro_size
     return lef_macro_size(lef, macro)
 
 
@@ -196,7 +196,7 @@ def write(spec: CellSpec) -> Path:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m flintmux.datasheet", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m flintmux.views.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:

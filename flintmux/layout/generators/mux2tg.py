@@ -29,9 +29,9 @@ from __future__ import annotations
 
 import math
 
-from ..draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
-from ..tech import RULES as R, snap
-from ..template import row as _row
+from flintmux.layout.draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
+from flintmux.layout.tech import RULES as R, snap
+from flintmux.layout.template import row as _row
 
 # Transistor widths (um). TG strip (and select inverter) / output strip (both inverters).
 TG = {"wn": 0.64, "wp": 0.88}

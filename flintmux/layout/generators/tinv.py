@@ -19,9 +19,9 @@ from __future__ import annotations
 
 import math
 
-from ..draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
-from ..tech import RULES as R, snap
-from ..template import row as _row
+from flintmux.layout.draw import CONT_TO_GATE, END_EXT, POLY_PAD, RowCell
+from flintmux.layout.tech import RULES as R, snap
+from flintmux.layout.template import row as _row
 
 SEQ = "cgcggc"
 
@@ -29,7 +29,7 @@ SEQ = "cgcggc"
 def _plan(wn: float, wp: float) -> dict[str, float]:
     """Vertical plan: strips, gate-contact tracks A/B and the top poly strap
     (the same plan the composed cells use, see blocks.plan)."""
-    from .blocks import plan
+    from flintmux.layout.generators.blocks import plan
     r = _row()
     y = plan(wn, wp)
     y["m1_bot"] = snap(r.rail_width / 2 + R["M1.b"])

@@ -10,12 +10,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from .errors import FlowError
-from .generators.tinv import tinv
-from .generators.tristate import tristate
-from .generators.mux import mux2tg, mux2ti, sermux
-from .generators.mux2tg import mux2tg1
-from .template import ROOT
+from flintmux.errors import FlowError
+from flintmux.layout.generators.tinv import tinv
+from flintmux.layout.generators.tristate import tristate
+from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
+from flintmux.layout.generators.mux2tg import mux2tg1
+from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
 
@@ -53,7 +53,7 @@ class CellSpec:
     def sim_vectors(self) -> tuple[list[dict[str, int]] | None, int]:
         """(vectors, warm-up rows) for the functional check; None = exhaustive."""
         if self.sequential:
-            from .vectors import SERIALISER_WARMUP, serialiser
+            from flintmux.layout.vectors import SERIALISER_WARMUP, serialiser
             q = self.sequential
             return serialiser(clock=q["clock"], rise=q["rise"], fall=q["fall"]), SERIALISER_WARMUP
         return None, 0

@@ -1,0 +1,5 @@
+import sys
+
+from flintmux.block.flow import main
+
+sys.exit(main())

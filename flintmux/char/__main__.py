@@ -1,0 +1,5 @@
+import sys
+
+from flintmux.char.core import main
+
+sys.exit(main())

@@ -38,14 +38,18 @@ Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta kl
 ## Layout
 
     template/flintmux.toml   the row/slice template every generator reads (numbers + sources)
-    flintmux/tech.py         design rules (c4m-pdk-ihpsg13g2 technology, kit deck where stricter) and GDS layers
-    flintmux/template.py     template loader; slice width read from the sg13g2_io LEF at build time
-    flintmux/draw.py         klayout.db primitives in kit layer names; RowCell canvas (frame, ties, columns)
-    flintmux/generators/     one generator per cell family, split into place / route / add_pins
-    flintmux/library.py      the cell list: generator, parameters, logic pins
-    flintmux/verify.py       kit DRC, kit LVS, Magic extraction
-    flintmux/funcsim.py      extracted SPICE (ngspice) vs Verilog (iverilog), with Z detection
-    flintmux/damage.py       damaged copies that prove each check can fail
+    flintmux/                the package, in layers; each imports only from itself and the layers
+                             below (tests/test_layers.py checks it, and that there is no import circle)
+      errors.py conditions.py logic.py   foundation: FlowError, corners and table axes, Liberty functions
+      layout/                layer 1: tech (rules, layers), template, draw (klayout.db primitives, RowCell
+                             canvas), generators/ (one per cell family: place / route / add_pins),
+                             library (the cell list), vectors (functional stimuli), build (GDS)
+      verify/                layer 2: kit (kit DRC, kit LVS, Magic extraction), funcsim (extracted SPICE
+                             vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog)
+      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet
+      char/                  layer 3: core (our ngspice characterization -> views.liberty), prbs
+      block/                 layer 4: flow (the tx4 block through ORFS, DRC, LVS, STA, SDF sim)
+      __main__.py            the command line on top: python -m flintmux {build,drc,lvs,sim}
     cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
 
@@ -134,7 +138,7 @@ mostly single-process checks leave idle; the Liberty tests wait for it.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
 (within 7.3 ps of a 5 ps-step run). Datasheets are generated from the
-Liberty and LEF: `python -m flintmux.datasheet`.
+Liberty and LEF: `python -m flintmux.views.datasheet`.
 
 ## Reports
 
