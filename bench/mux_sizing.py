@@ -15,7 +15,7 @@ Variants
 tg  A0/A1 -> TG pair -> n -> inverter 1 (k1 fingers wn1/wp1) -> nb -> output inverter
     (nf fingers of 0.74/1.12, the x1's output finger: output current scales with nf);
     select inverter and TG as in flintmux_mux2tg_1. Area: sites of the layout plan of
-    flintmux.generators.mux2tg (generator's own ``sites``), so the sweep and the drawing
+    flintmux.layout.generators.mux2tg (generator's own ``sites``), so the sweep and the drawing
     agree.
 ti  clocked-inverter mux (the kit's mux2 topology): select inverter, two clocked inverters
     with the data input next to n (stacks sn/sp), output inverter nf fingers. Area: the
@@ -37,7 +37,7 @@ if str(ROOT) not in sys.path:
 from bench.mux_compare import (BUILD_BENCH, corner_header, kit_area, kit_subckt,  # noqa: E402
                                parse_values, run_ngspice, write_kit_cells)
 from flintmux.errors import FlowError  # noqa: E402
-from flintmux.funcsim import CORNERS  # noqa: E402
+from flintmux.verify.funcsim import CORNERS  # noqa: E402
 
 SLEW_S = 100e-12
 RAMP_S = SLEW_S / 0.6
@@ -71,7 +71,7 @@ class Variant:
 
     def sites(self) -> int:
         if self.style == "tg":
-            from flintmux.generators.mux2tg import sites
+            from flintmux.layout.generators.mux2tg import sites
             return sites(nf=self.nf, k1=self.k1)
         return 10 + max(0, self.nf - 1) if self.nf <= 2 else 11 + (self.nf - 2)
 

@@ -103,7 +103,7 @@ A0->X, mean of rise and fall, 100 ps input slew (20-80 %), natural load 10 fF x 
 > "the transmission-gate x1 beats sg13g2_mux2_1 on A->Y delay at 10 fF with no more area"
 
 **Met for A0->X (50 ps slew, 10 fF), at the same area.** flintmux_mux2tg_1 now has its own
-compact generator (`flintmux/generators/mux2tg.py`: place / route / add_pins). The x2 and x4
+compact generator (`flintmux/layout/generators/mux2tg.py`: place / route / add_pins). The x2 and x4
 cells still use the block composer and its old topology; their geometry did not change.
 
 | 50 ps slew, 10 fF, A0->X rise / fall ps | typ | slow | area um2 (sites) |
@@ -175,7 +175,7 @@ The transmission-gate family meets the goal at both corners. Its drives are orde
 scales with the name (drive 1.93 and 3.82 from the delay-vs-load slope, within 15 %). The
 clocked-inverter family still loses; its rows are in reports/unmet.toml.
 
-How the TG x2 and x4 were redrawn (`flintmux/generators/mux2tg.py`, the x1's compact
+How the TG x2 and x4 were redrawn (`flintmux/layout/generators/mux2tg.py`, the x1's compact
 generator with `nf` output fingers and `k1` first-inverter fingers):
 - **x2 (11 sites, as sg13g2_mux2_2):** the x1's select inverter, TG and first inverter, with
   two output fingers (X | gate | rail | gate) joined by a poly strap above the PMOS strip.
@@ -211,7 +211,7 @@ Why the clocked-inverter family stays in the unmet list:
 - An odd number of stages after the clocked inverters is forced by the function (X = A,
   n = !A). More stages (input inverters, or three output stages) add delay or area at these
   loads.
-- The present mux2ti cells are the composed ones (generators/mux.py). A compact redraw like
+- The present mux2ti cells are the composed ones (flintmux/layout/generators/mux.py). A compact redraw like
   mux2tg.py would bring them near the kit's extracted figure (ext ratio about 1.0, Liberty
   about 1.1) and fix the x4's order and drive. It was not done in this round; the unmet
   rows say so. The composer's strips are already at their plan maximum (0.64 / 0.90), so
