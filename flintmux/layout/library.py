@@ -13,7 +13,8 @@ from typing import Callable
 from flintmux.errors import FlowError
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tristate import tristate
-from flintmux.layout.generators.mux import mux2ti, sermux
+from flintmux.layout.generators.mux import sermux
+from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.template import ROOT
 
@@ -87,7 +88,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              dict(fingers=9, a_fingers=20, wn=0.83, wp=1.17, n_te=2, n_pre=6),
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_8",)),
-    # --- muxes (issue 5) ---
+    # --- muxes (issue 5); compact clocked-inverter muxes (generators/mux2ti.py, issue 13) ---
     *[CellSpec(f"flintmux_mux2ti_{d}", mux2ti, dict(nf=d), ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (1, 2, 4)],
