@@ -21,6 +21,8 @@ ti  clocked-inverter mux (the kit's mux2 topology): select inverter, two clocked
     with the data input next to n (stacks sn/sp), output inverter nf fingers. Area: the
     kit's own mux2 footprint plus one site per output finger beyond two (the kit mux2_1 and
     mux2_2 are 10 and 11 sites), an optimistic bound for a compact drawing.
+tir the same with the data gate at the rail side and the select gate next to n, the order
+    flintmux.layout.generators.mux2ti draws in one strip; area from its ``sites``.
 """
 from __future__ import annotations
 
@@ -63,7 +65,7 @@ class Variant:
         if self.style == "tg":
             return (f"tg{self.nf}_i{self.k1}x{self.w1[0]:.2f}/{self.w1[1]:.2f}"
                     f"_tg{self.tg[0]:.2f}/{self.tg[1]:.2f}_o{self.out[0]:.2f}/{self.out[1]:.2f}")
-        return f"ti{self.nf}_st{self.tg[0]:.2f}/{self.tg[1]:.2f}_o{self.out[0]:.2f}/{self.out[1]:.2f}"
+        return f"{self.style}{self.nf}_st{self.tg[0]:.2f}/{self.tg[1]:.2f}_o{self.out[0]:.2f}/{self.out[1]:.2f}"
 
     @property
     def sub(self) -> str:
@@ -73,6 +75,9 @@ class Variant:
         if self.style == "tg":
             from flintmux.layout.generators.mux2tg import sites
             return sites(nf=self.nf, k1=self.k1)
+        if self.style == "tir":
+            from flintmux.layout.generators.mux2ti import sites
+            return sites(nf=self.nf)
         return 10 + max(0, self.nf - 1) if self.nf <= 2 else 11 + (self.nf - 2)
 
     @property
@@ -94,6 +99,15 @@ class Variant:
                   m("p3", "nb", "n", "VDD", "VDD", "pmos", self.w1[1], self.k1),
                   m("n4", "X", "nb", "VSS", "VSS", "nmos", on, self.nf),
                   m("p4", "X", "nb", "VDD", "VDD", "pmos", op, self.nf)]
+        elif self.style == "tir":
+            # data gate at the rail side, select gate next to n (one strip, split select gates)
+            sn, sp = self.tg
+            L += [m("p1", "p0", "A0", "VDD", "VDD", "pmos", sp), m("p2", "n", "S", "p0", "VDD", "pmos", sp),
+                  m("n1", "n0", "A0", "VSS", "VSS", "nmos", sn), m("n2", "n", "SB", "n0", "VSS", "nmos", sn),
+                  m("p3", "p1", "A1", "VDD", "VDD", "pmos", sp), m("p4", "n", "SB", "p1", "VDD", "pmos", sp),
+                  m("n3", "n1", "A1", "VSS", "VSS", "nmos", sn), m("n4", "n", "S", "n1", "VSS", "nmos", sn),
+                  m("n5", "X", "n", "VSS", "VSS", "nmos", on, self.nf),
+                  m("p5", "X", "n", "VDD", "VDD", "pmos", op, self.nf)]
         else:
             sn, sp = self.tg
             L += [m("p1", "p0", "S", "VDD", "VDD", "pmos", sp), m("p2", "n", "A0", "p0", "VDD", "pmos", sp),
@@ -120,6 +134,18 @@ def variants() -> list[Variant]:
     for nf in (1, 2, 4):
         for st in ((0.64, 0.90), (0.74, 1.00), (0.84, 1.12)):
             v.append(Variant("ti", nf, tg=st))
+        for st in ((0.64, 0.88), (0.74, 1.00)):
+            v.append(Variant("tir", nf, tg=st))
+    # the drawn clocked-inverter mux (stacks 0.64 / 0.88, the most its strip gap allows):
+    # output finger against the load on n
+    for nf in (1, 2):
+        for out in ((0.64, 0.96), (0.70, 1.04), (0.80, 1.20), (0.64, 1.12)):
+            v.append(Variant("tir", nf, tg=(0.64, 0.88), out=out))
+        # the same width budget in the gap (wn + wp), moved towards the PMOS stack (n rising
+        # is the slower edge), with the output finger rebalanced
+        for st in ((0.56, 0.96), (0.52, 1.00), (0.60, 0.92)):
+            for out in ((0.74, 1.12), (0.84, 1.12)):
+                v.append(Variant("tir", nf, tg=st, out=out))
     return v
 
 

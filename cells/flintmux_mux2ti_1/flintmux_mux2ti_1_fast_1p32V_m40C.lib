@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 18.144;
-    cell_leakage_power : 326.9;
+    area : 16.3296;
+    cell_leakage_power : 284.2;
     leakage_power () {
-      value : 484;
+      value : 376.7;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 349.6;
+      value : 343.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 432.6;
+      value : 328.2;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 202.5;
+      value : 200.3;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 338.7;
+      value : 336.2;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 298.1;
+      value : 295.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 322.1;
+      value : 264.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 187.6;
+      value : 128.6;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07533, 0.08673, 0.118, 0.1898, 0.3474", \
-            "0.103, 0.1143, 0.1454, 0.2173, 0.3747", \
-            "0.1615, 0.1749, 0.2081, 0.2809, 0.4391", \
-            "0.2678, 0.287, 0.331, 0.4075, 0.5658", \
-            "0.3445, 0.3674, 0.4224, 0.5094, 0.6709" \
+            "0.06495, 0.07561, 0.1055, 0.1766, 0.3339", \
+            "0.08807, 0.09876, 0.1286, 0.1997, 0.3571", \
+            "0.133, 0.1457, 0.1776, 0.2494, 0.4075", \
+            "0.2204, 0.2383, 0.2792, 0.3548, 0.5137", \
+            "0.2867, 0.3082, 0.3583, 0.4417, 0.6044" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02245, 0.03177, 0.06664, 0.1658, 0.3956", \
-            "0.02292, 0.03228, 0.06689, 0.1659, 0.3957", \
-            "0.03403, 0.04245, 0.07313, 0.1683, 0.3961", \
-            "0.05947, 0.06973, 0.09902, 0.1805, 0.4001", \
-            "0.08107, 0.0933, 0.1281, 0.2032, 0.4119" \
+            "0.01709, 0.02654, 0.06233, 0.163, 0.3932", \
+            "0.01756, 0.02697, 0.06258, 0.1632, 0.3935", \
+            "0.02349, 0.03266, 0.06594, 0.1644, 0.394", \
+            "0.04018, 0.0513, 0.08192, 0.1718, 0.3969", \
+            "0.05515, 0.06812, 0.1015, 0.1856, 0.406" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09266, 0.1047, 0.1353, 0.1992, 0.3324", \
-            "0.1177, 0.1296, 0.1601, 0.2243, 0.3575", \
-            "0.1777, 0.1912, 0.224, 0.2894, 0.4236", \
-            "0.2877, 0.3058, 0.3478, 0.4199, 0.5562", \
-            "0.3701, 0.3917, 0.4429, 0.5268, 0.6694" \
+            "0.07772, 0.08909, 0.1177, 0.1793, 0.3109", \
+            "0.09948, 0.1107, 0.1394, 0.2012, 0.3336", \
+            "0.1429, 0.1558, 0.1869, 0.2502, 0.3835", \
+            "0.2294, 0.2466, 0.2858, 0.3548, 0.4897", \
+            "0.2943, 0.3146, 0.3618, 0.4391, 0.5797" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02478, 0.03385, 0.06266, 0.139, 0.3183", \
-            "0.02497, 0.03402, 0.06295, 0.1393, 0.3186", \
-            "0.03474, 0.04311, 0.06986, 0.1431, 0.3197", \
-            "0.05905, 0.0687, 0.09481, 0.1585, 0.3269", \
-            "0.08065, 0.09187, 0.1219, 0.1827, 0.3414" \
+            "0.0187, 0.0271, 0.05557, 0.1334, 0.315", \
+            "0.0189, 0.02736, 0.05584, 0.1334, 0.3153", \
+            "0.02457, 0.03304, 0.06031, 0.1359, 0.3158", \
+            "0.04004, 0.04974, 0.07633, 0.1462, 0.3209", \
+            "0.05435, 0.06549, 0.09426, 0.1615, 0.3329" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07523, 0.08659, 0.1178, 0.1896, 0.3472", \
-            "0.1029, 0.1142, 0.1453, 0.2172, 0.3745", \
-            "0.1614, 0.1748, 0.208, 0.2808, 0.4391", \
-            "0.2678, 0.2869, 0.331, 0.4074, 0.5657", \
-            "0.3444, 0.3673, 0.4223, 0.5093, 0.6708" \
+            "0.06342, 0.07401, 0.1037, 0.1747, 0.332", \
+            "0.08754, 0.09815, 0.1279, 0.1989, 0.3564", \
+            "0.133, 0.1456, 0.1775, 0.2493, 0.4074", \
+            "0.2205, 0.2384, 0.2794, 0.355, 0.5139", \
+            "0.2868, 0.3083, 0.3585, 0.4418, 0.6046" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02241, 0.03174, 0.06662, 0.1658, 0.3956", \
-            "0.0229, 0.03226, 0.06687, 0.1659, 0.3957", \
-            "0.03404, 0.04248, 0.07311, 0.1683, 0.3961", \
-            "0.05949, 0.06975, 0.09903, 0.1805, 0.4001", \
-            "0.0811, 0.09333, 0.1281, 0.2034, 0.4119" \
+            "0.01686, 0.02629, 0.06215, 0.1629, 0.3932", \
+            "0.01744, 0.02678, 0.06238, 0.1631, 0.3935", \
+            "0.0235, 0.03266, 0.0659, 0.1644, 0.394", \
+            "0.04026, 0.05139, 0.08193, 0.1717, 0.397", \
+            "0.05522, 0.06819, 0.1015, 0.1855, 0.406" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09265, 0.1047, 0.1354, 0.1991, 0.3323", \
-            "0.1177, 0.1296, 0.1602, 0.2243, 0.3576", \
-            "0.1778, 0.1912, 0.224, 0.2894, 0.4237", \
-            "0.2878, 0.3059, 0.3479, 0.42, 0.5563", \
-            "0.3702, 0.3918, 0.443, 0.5268, 0.6695" \
+            "0.07998, 0.09136, 0.12, 0.1816, 0.3132", \
+            "0.1009, 0.1121, 0.1409, 0.2027, 0.3352", \
+            "0.1437, 0.1565, 0.1878, 0.2512, 0.3845", \
+            "0.2299, 0.247, 0.2862, 0.3552, 0.4902", \
+            "0.2946, 0.3149, 0.362, 0.4393, 0.58" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02482, 0.03388, 0.06267, 0.139, 0.3183", \
-            "0.02499, 0.03404, 0.06297, 0.1393, 0.3187", \
-            "0.03476, 0.0431, 0.06987, 0.1431, 0.3197", \
-            "0.05903, 0.06864, 0.0948, 0.1585, 0.3269", \
-            "0.08065, 0.09182, 0.1219, 0.1827, 0.3414" \
+            "0.01872, 0.02715, 0.05565, 0.1335, 0.3149", \
+            "0.01891, 0.02741, 0.05593, 0.1336, 0.3152", \
+            "0.02455, 0.03304, 0.06042, 0.1361, 0.3158", \
+            "0.03992, 0.04963, 0.07626, 0.1464, 0.321", \
+            "0.05422, 0.06536, 0.09424, 0.1619, 0.333" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07637, 0.08774, 0.119, 0.1907, 0.3484", \
-            "0.1007, 0.112, 0.1432, 0.2151, 0.3728", \
-            "0.1512, 0.1643, 0.1975, 0.2704, 0.4289", \
-            "0.252, 0.27, 0.3123, 0.3893, 0.5482", \
-            "0.3303, 0.3517, 0.4031, 0.4885, 0.6508" \
+            "0.04953, 0.06016, 0.08983, 0.1607, 0.3181", \
+            "0.07483, 0.08587, 0.1157, 0.1869, 0.3444", \
+            "0.1142, 0.1281, 0.1611, 0.2331, 0.3915", \
+            "0.1837, 0.2033, 0.2489, 0.3264, 0.4854", \
+            "0.2318, 0.2548, 0.3109, 0.4007, 0.5648" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02043, 0.03008, 0.06561, 0.1656, 0.3955", \
-            "0.02068, 0.0303, 0.06577, 0.1657, 0.3958", \
-            "0.0271, 0.03648, 0.06985, 0.1673, 0.3962", \
-            "0.04601, 0.057, 0.08791, 0.1761, 0.3998", \
-            "0.06344, 0.07591, 0.1096, 0.1916, 0.4085" \
+            "0.01625, 0.02583, 0.06199, 0.1629, 0.3932", \
+            "0.01848, 0.02753, 0.06256, 0.1631, 0.3934", \
+            "0.02718, 0.03656, 0.06796, 0.1654, 0.394", \
+            "0.04708, 0.05976, 0.09127, 0.1761, 0.3986", \
+            "0.06616, 0.08032, 0.1176, 0.1968, 0.4113" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09371, 0.1059, 0.1365, 0.1996, 0.3325", \
-            "0.115, 0.127, 0.1576, 0.2212, 0.3545", \
-            "0.1621, 0.1754, 0.2084, 0.2736, 0.4075", \
-            "0.2575, 0.2748, 0.3156, 0.3869, 0.5228", \
-            "0.3294, 0.3496, 0.3982, 0.4781, 0.6194" \
+            "0.05957, 0.0706, 0.0988, 0.1599, 0.2917", \
+            "0.08473, 0.09576, 0.1241, 0.1855, 0.3176", \
+            "0.1256, 0.1391, 0.1708, 0.2343, 0.3679", \
+            "0.2025, 0.221, 0.2634, 0.3335, 0.4682", \
+            "0.2613, 0.2831, 0.3352, 0.417, 0.5585" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02281, 0.03153, 0.0603, 0.1375, 0.318", \
-            "0.02287, 0.03166, 0.06054, 0.1377, 0.3186", \
-            "0.02877, 0.03753, 0.06541, 0.1406, 0.3193", \
-            "0.04635, 0.05595, 0.08312, 0.1526, 0.3251", \
-            "0.06312, 0.07374, 0.103, 0.1697, 0.3373" \
+            "0.0175, 0.02602, 0.05484, 0.133, 0.3147", \
+            "0.01904, 0.02712, 0.05537, 0.1332, 0.315", \
+            "0.02737, 0.03578, 0.06193, 0.1373, 0.3167", \
+            "0.047, 0.05767, 0.08398, 0.1498, 0.3223", \
+            "0.06586, 0.07812, 0.1088, 0.1719, 0.3379" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1097, 0.1213, 0.1524, 0.2243, 0.3829", \
-            "0.1384, 0.1498, 0.1811, 0.2533, 0.4112", \
-            "0.1841, 0.1955, 0.2268, 0.299, 0.4581", \
-            "0.2643, 0.2762, 0.308, 0.3803, 0.5388", \
-            "0.3198, 0.3324, 0.365, 0.4376, 0.596" \
+            "0.08203, 0.09267, 0.1224, 0.1934, 0.3507", \
+            "0.1095, 0.1202, 0.1501, 0.2215, 0.3793", \
+            "0.1499, 0.1605, 0.1903, 0.2614, 0.4203", \
+            "0.2214, 0.2329, 0.2635, 0.3353, 0.4937", \
+            "0.2703, 0.2831, 0.3149, 0.3878, 0.5469" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02062, 0.03023, 0.06573, 0.1656, 0.3955", \
-            "0.02065, 0.03033, 0.06577, 0.1657, 0.3958", \
-            "0.02097, 0.03056, 0.0659, 0.1656, 0.3958", \
-            "0.02286, 0.0323, 0.06699, 0.1661, 0.3955", \
-            "0.02556, 0.03491, 0.06859, 0.1667, 0.396" \
+            "0.01711, 0.02658, 0.06237, 0.163, 0.3932", \
+            "0.01718, 0.02669, 0.06244, 0.163, 0.3932", \
+            "0.01731, 0.02678, 0.06227, 0.1628, 0.3933", \
+            "0.02046, 0.02942, 0.06403, 0.1639, 0.3935", \
+            "0.02441, 0.03328, 0.06641, 0.1659, 0.3942" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1218, 0.1338, 0.1645, 0.2277, 0.3611", \
-            "0.1503, 0.1623, 0.193, 0.2568, 0.3901", \
-            "0.1962, 0.2082, 0.2388, 0.3021, 0.4364", \
-            "0.2843, 0.2965, 0.3275, 0.3912, 0.5247", \
-            "0.3511, 0.3639, 0.3958, 0.4601, 0.5938" \
+            "0.09364, 0.1048, 0.1335, 0.195, 0.3271", \
+            "0.118, 0.1292, 0.158, 0.2199, 0.3519", \
+            "0.157, 0.168, 0.1965, 0.2579, 0.3913", \
+            "0.2336, 0.2452, 0.2745, 0.337, 0.4707", \
+            "0.2904, 0.303, 0.3336, 0.3977, 0.5333" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02288, 0.0316, 0.06038, 0.1375, 0.3181", \
-            "0.02292, 0.03168, 0.06057, 0.1378, 0.3185", \
-            "0.02292, 0.03167, 0.06039, 0.1375, 0.3184", \
-            "0.02425, 0.03293, 0.06144, 0.1381, 0.3179", \
-            "0.02665, 0.03532, 0.06331, 0.139, 0.3187" \
+            "0.01871, 0.02717, 0.05567, 0.1334, 0.3149", \
+            "0.01872, 0.02721, 0.05582, 0.1337, 0.3154", \
+            "0.01841, 0.02692, 0.05529, 0.133, 0.3152", \
+            "0.02076, 0.0291, 0.05707, 0.1346, 0.3155", \
+            "0.0244, 0.03254, 0.05995, 0.1378, 0.3185" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1097, 0.1213, 0.1524, 0.2243, 0.3829", \
-            "0.1384, 0.1498, 0.1811, 0.2533, 0.4112", \
-            "0.1841, 0.1955, 0.2268, 0.299, 0.4581", \
-            "0.2643, 0.2762, 0.3123, 0.3893, 0.5482", \
-            "0.3303, 0.3517, 0.4031, 0.4885, 0.6508" \
+            "0.08203, 0.09267, 0.1224, 0.1934, 0.3507", \
+            "0.1095, 0.1202, 0.1501, 0.2215, 0.3793", \
+            "0.1499, 0.1605, 0.1903, 0.2614, 0.4203", \
+            "0.2214, 0.2329, 0.2635, 0.3353, 0.4937", \
+            "0.2703, 0.2831, 0.3149, 0.4007, 0.5648" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02062, 0.03023, 0.06573, 0.1656, 0.3955", \
-            "0.02068, 0.03033, 0.06577, 0.1657, 0.3958", \
-            "0.0271, 0.03648, 0.06985, 0.1673, 0.3962", \
-            "0.04601, 0.057, 0.08791, 0.1761, 0.3998", \
-            "0.06344, 0.07591, 0.1096, 0.1916, 0.4085" \
+            "0.01711, 0.02658, 0.06237, 0.163, 0.3932", \
+            "0.01848, 0.02753, 0.06256, 0.1631, 0.3934", \
+            "0.02718, 0.03656, 0.06796, 0.1654, 0.394", \
+            "0.04708, 0.05976, 0.09127, 0.1761, 0.3986", \
+            "0.06616, 0.08032, 0.1176, 0.1968, 0.4113" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1218, 0.1338, 0.1645, 0.2277, 0.3611", \
-            "0.1503, 0.1623, 0.193, 0.2568, 0.3901", \
-            "0.1962, 0.2082, 0.2388, 0.3021, 0.4364", \
-            "0.2843, 0.2965, 0.3275, 0.3912, 0.5247", \
-            "0.3511, 0.3639, 0.3982, 0.4781, 0.6194" \
+            "0.09364, 0.1048, 0.1335, 0.195, 0.3271", \
+            "0.118, 0.1292, 0.158, 0.2199, 0.3519", \
+            "0.157, 0.168, 0.1965, 0.2579, 0.3913", \
+            "0.2336, 0.2452, 0.2745, 0.337, 0.4707", \
+            "0.2904, 0.303, 0.3352, 0.417, 0.5585" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02288, 0.0316, 0.06038, 0.1375, 0.3181", \
-            "0.02292, 0.03168, 0.06057, 0.1378, 0.3186", \
-            "0.02877, 0.03753, 0.06541, 0.1406, 0.3193", \
-            "0.04635, 0.05595, 0.08312, 0.1526, 0.3251", \
-            "0.06312, 0.07374, 0.103, 0.1697, 0.3373" \
+            "0.01871, 0.02717, 0.05567, 0.1334, 0.3149", \
+            "0.01904, 0.02721, 0.05582, 0.1337, 0.3154", \
+            "0.02737, 0.03578, 0.06193, 0.1373, 0.3167", \
+            "0.047, 0.05767, 0.08398, 0.1498, 0.3223", \
+            "0.06586, 0.07812, 0.1088, 0.1719, 0.3379" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00823, 0.008459, 0.008936, 0.009243, 0.009417", \
-            "0.007884, 0.007985, 0.008354, 0.008689, 0.008832", \
-            "0.009137, 0.008997, 0.009048, 0.009319, 0.009689", \
-            "0.01737, 0.01666, 0.01605, 0.01586, 0.01596", \
-            "0.02947, 0.02832, 0.02702, 0.02636, 0.02617" \
+            "0.008477, 0.008674, 0.008983, 0.009182, 0.00934", \
+            "0.008362, 0.008451, 0.008722, 0.008908, 0.008967", \
+            "0.009251, 0.009179, 0.009267, 0.009489, 0.009548", \
+            "0.01669, 0.01623, 0.01586, 0.01578, 0.0159", \
+            "0.02775, 0.02693, 0.02611, 0.02572, 0.02564" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01928, 0.01946, 0.01991, 0.02017, 0.02026", \
-            "0.01894, 0.01902, 0.01941, 0.01978, 0.02015", \
-            "0.02046, 0.02025, 0.02033, 0.02065, 0.02103", \
-            "0.02899, 0.02816, 0.02748, 0.02739, 0.02754", \
-            "0.04113, 0.03988, 0.03843, 0.03786, 0.03778" \
+            "0.01463, 0.01464, 0.01511, 0.01528, 0.01539", \
+            "0.01444, 0.01452, 0.01485, 0.01511, 0.01547", \
+            "0.01553, 0.01545, 0.01556, 0.01584, 0.01596", \
+            "0.02319, 0.02267, 0.02233, 0.02235, 0.02251", \
+            "0.03423, 0.03335, 0.03254, 0.03227, 0.0323" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007828, 0.008045, 0.008526, 0.008831, 0.009008", \
-            "0.007475, 0.007583, 0.007958, 0.008273, 0.008431", \
-            "0.008724, 0.008583, 0.008633, 0.008896, 0.00925", \
-            "0.01695, 0.01624, 0.01563, 0.01544, 0.01553", \
-            "0.02904, 0.0279, 0.0266, 0.02593, 0.02574" \
+            "0.005872, 0.006054, 0.006352, 0.006564, 0.006654", \
+            "0.005673, 0.00576, 0.006034, 0.006234, 0.006234", \
+            "0.006544, 0.006468, 0.006555, 0.006774, 0.006864", \
+            "0.01398, 0.01352, 0.01315, 0.01307, 0.01317", \
+            "0.02504, 0.02422, 0.0234, 0.02301, 0.02292" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0197, 0.01989, 0.02031, 0.0206, 0.02076", \
-            "0.01936, 0.01946, 0.01984, 0.02022, 0.02055", \
-            "0.02089, 0.02069, 0.02076, 0.02108, 0.02148", \
-            "0.02941, 0.0286, 0.02792, 0.02783, 0.02798", \
-            "0.04157, 0.04032, 0.03887, 0.0383, 0.03822" \
+            "0.01729, 0.01732, 0.01777, 0.01793, 0.01804", \
+            "0.01705, 0.01713, 0.01746, 0.01771, 0.01793", \
+            "0.0181, 0.01803, 0.01815, 0.01844, 0.01858", \
+            "0.02573, 0.02522, 0.02489, 0.02492, 0.02509", \
+            "0.03678, 0.03589, 0.03509, 0.03483, 0.03488" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008379, 0.00864, 0.009082, 0.009451, 0.009467", \
-            "0.007591, 0.007744, 0.008133, 0.008414, 0.008431", \
-            "0.009646, 0.009602, 0.009753, 0.01009, 0.01035", \
-            "0.02542, 0.02493, 0.02455, 0.02451, 0.02464", \
-            "0.04914, 0.04824, 0.04735, 0.04694, 0.04693" \
+            "0.004684, 0.005009, 0.005315, 0.005416, 0.00564", \
+            "0.00455, 0.004642, 0.004926, 0.005261, 0.005324", \
+            "0.007786, 0.007683, 0.007752, 0.007988, 0.008272", \
+            "0.0253, 0.02466, 0.0242, 0.02411, 0.0242", \
+            "0.05017, 0.04909, 0.04802, 0.04756, 0.04746" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03528, 0.03542, 0.03587, 0.0363, 0.03642", \
-            "0.03455, 0.0346, 0.03512, 0.03547, 0.03586", \
-            "0.03703, 0.03694, 0.03713, 0.03752, 0.03772", \
-            "0.05329, 0.05271, 0.05234, 0.05245, 0.05273", \
-            "0.07714, 0.07615, 0.07519, 0.07495, 0.07505" \
+            "0.02027, 0.02034, 0.02079, 0.02068, 0.02079", \
+            "0.02031, 0.02043, 0.02073, 0.02094, 0.02096", \
+            "0.02387, 0.02372, 0.02379, 0.02407, 0.02444", \
+            "0.04157, 0.04088, 0.04039, 0.04037, 0.04047", \
+            "0.0665, 0.06539, 0.06419, 0.06381, 0.06379" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02878, 0.02903, 0.02887, 0.02965, 0.0303", \
-            "0.02833, 0.02849, 0.02886, 0.02934, 0.02848", \
-            "0.02979, 0.02992, 0.03033, 0.03063, 0.03089", \
-            "0.03857, 0.0386, 0.03889, 0.03929, 0.03934", \
-            "0.05157, 0.05153, 0.05175, 0.0521, 0.05236" \
+            "0.02198, 0.02205, 0.0224, 0.02231, 0.02193", \
+            "0.02209, 0.02217, 0.02242, 0.02262, 0.02235", \
+            "0.02377, 0.02388, 0.02415, 0.02442, 0.0244", \
+            "0.03245, 0.03249, 0.03275, 0.03303, 0.0334", \
+            "0.04509, 0.04502, 0.04513, 0.04538, 0.04548" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0168, 0.01704, 0.01764, 0.01785, 0.01793", \
-            "0.0161, 0.01623, 0.01676, 0.01696, 0.01694", \
-            "0.01721, 0.01733, 0.01777, 0.01817, 0.01834", \
-            "0.02564, 0.02568, 0.02602, 0.02643, 0.02676", \
-            "0.0385, 0.03845, 0.0387, 0.03908, 0.03943" \
+            "0.01283, 0.01305, 0.01326, 0.01355, 0.0137", \
+            "0.01238, 0.01253, 0.01287, 0.01305, 0.01281", \
+            "0.01363, 0.01376, 0.0141, 0.01437, 0.01456", \
+            "0.02268, 0.02269, 0.0229, 0.02322, 0.02333", \
+            "0.03629, 0.03621, 0.03636, 0.03664, 0.03679" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01858, 0.01884, 0.01898, 0.01955, 0.01988", \
-            "0.01796, 0.01811, 0.0185, 0.01888, 0.01846", \
-            "0.01972, 0.01976, 0.02004, 0.02036, 0.02062", \
-            "0.032, 0.03176, 0.03172, 0.0319, 0.03199", \
-            "0.05036, 0.04988, 0.04955, 0.04952, 0.04965" \
+            "0.01333, 0.01353, 0.01386, 0.01386, 0.01379", \
+            "0.01332, 0.01341, 0.01367, 0.01394, 0.01383", \
+            "0.01578, 0.01578, 0.01595, 0.01621, 0.01633", \
+            "0.02888, 0.02858, 0.02847, 0.02857, 0.0288", \
+            "0.04763, 0.04706, 0.04657, 0.04647, 0.04647" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02604, 0.02623, 0.02675, 0.02707, 0.02717", \
-            "0.02533, 0.02541, 0.02594, 0.02622, 0.0264", \
-            "0.02712, 0.02713, 0.02745, 0.02785, 0.02803", \
-            "0.03947, 0.03919, 0.03918, 0.03944, 0.03975", \
-            "0.05782, 0.0573, 0.05694, 0.05702, 0.05724" \
+            "0.01655, 0.0167, 0.01702, 0.01712, 0.01725", \
+            "0.01634, 0.01648, 0.0168, 0.017, 0.01688", \
+            "0.01875, 0.01874, 0.01895, 0.01922, 0.0195", \
+            "0.03212, 0.03178, 0.03164, 0.03179, 0.0319", \
+            "0.0514, 0.0508, 0.05027, 0.05023, 0.05029" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00378;
-      rise_capacitance : 0.003775;
-      rise_capacitance_range (0.002856, 0.004672);
-      fall_capacitance : 0.003784;
-      fall_capacitance_range (0.002834, 0.004673);
+      capacitance : 0.003545;
+      rise_capacitance : 0.003577;
+      rise_capacitance_range (0.003238, 0.003912);
+      fall_capacitance : 0.003512;
+      fall_capacitance_range (0.00317, 0.003853);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001889");
+          values ("-0.002229");
         }
         fall_power (scalar) {
-          values ("0.002113");
+          values ("0.002258");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003777;
-      rise_capacitance_range (0.002855, 0.004676);
-      fall_capacitance : 0.003786;
-      fall_capacitance_range (0.002834, 0.004676);
+      capacitance : 0.00342;
+      rise_capacitance : 0.003452;
+      rise_capacitance_range (0.003065, 0.003835);
+      fall_capacitance : 0.003387;
+      fall_capacitance_range (0.002997, 0.003776);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002682");
+          values ("-0.002898");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002917");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01118;
-      rise_capacitance : 0.0112;
-      rise_capacitance_range (0.01061, 0.0121);
-      fall_capacitance : 0.01115;
-      fall_capacitance_range (0.01054, 0.01204);
+      capacitance : 0.00728;
+      rise_capacitance : 0.007246;
+      rise_capacitance_range (0.005781, 0.008702);
+      fall_capacitance : 0.007315;
+      fall_capacitance_range (0.00596, 0.008703);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002525");
+          values ("-0.001278");
         }
         fall_power (scalar) {
-          values ("0.01676");
+          values ("0.01122");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 18.144;
-    cell_leakage_power : 1004;
+    area : 16.3296;
+    cell_leakage_power : 1016;
     leakage_power () {
-      value : 732.4;
+      value : 718.2;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 999.2;
+      value : 980.2;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 795;
+      value : 791.1;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1397;
+      value : 1369;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1131;
+      value : 1111;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1062;
+      value : 1053;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 823.9;
+      value : 924.5;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1091;
+      value : 1183;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1774, 0.2037, 0.2778, 0.4536, 0.8433", \
-            "0.2068, 0.2331, 0.3073, 0.4831, 0.8726", \
-            "0.2997, 0.3259, 0.3997, 0.5759, 0.9657", \
-            "0.531, 0.568, 0.6522, 0.8303, 1.221", \
-            "0.7041, 0.7522, 0.8544, 1.037, 1.426" \
+            "0.1489, 0.1735, 0.2445, 0.4188, 0.8079", \
+            "0.1796, 0.2042, 0.2754, 0.4501, 0.8391", \
+            "0.2633, 0.2885, 0.3599, 0.5349, 0.9241", \
+            "0.4684, 0.5023, 0.5826, 0.7592, 1.149", \
+            "0.6278, 0.6716, 0.7661, 0.9464, 1.336" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05257, 0.07401, 0.1581, 0.3994, 0.9545", \
-            "0.05262, 0.07424, 0.1584, 0.3997, 0.9545", \
-            "0.05712, 0.07684, 0.1593, 0.3995, 0.9545", \
-            "0.1043, 0.1215, 0.1856, 0.4085, 0.9571", \
-            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
+            "0.0392, 0.06163, 0.1487, 0.3931, 0.9486", \
+            "0.03931, 0.06179, 0.149, 0.3934, 0.9486", \
+            "0.04204, 0.06364, 0.1495, 0.3934, 0.9487", \
+            "0.06728, 0.0876, 0.1636, 0.3979, 0.9504", \
+            "0.09422, 0.117, 0.186, 0.4061, 0.9533" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2243, 0.255, 0.3293, 0.4886, 0.8223", \
-            "0.2515, 0.2805, 0.3546, 0.5136, 0.847", \
-            "0.3398, 0.3685, 0.4425, 0.6025, 0.9361", \
-            "0.5781, 0.6153, 0.6998, 0.8655, 1.203", \
-            "0.7515, 0.7979, 0.898, 1.074, 1.412" \
+            "0.183, 0.2107, 0.2796, 0.4321, 0.7638", \
+            "0.2132, 0.2401, 0.3097, 0.4625, 0.7943", \
+            "0.2919, 0.3189, 0.3887, 0.542, 0.8741", \
+            "0.4846, 0.5194, 0.5997, 0.7582, 1.092", \
+            "0.6314, 0.6744, 0.7678, 0.9335, 1.267" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06105, 0.08289, 0.151, 0.3359, 0.7718", \
-            "0.0617, 0.08251, 0.1515, 0.3362, 0.7718", \
-            "0.06333, 0.08394, 0.1523, 0.3365, 0.7718", \
-            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
-            "0.1496, 0.1698, 0.2222, 0.3747, 0.7879" \
+            "0.04486, 0.06475, 0.1334, 0.323, 0.7636", \
+            "0.04495, 0.06486, 0.1337, 0.323, 0.7634", \
+            "0.04678, 0.06615, 0.1343, 0.3235, 0.7636", \
+            "0.0709, 0.09021, 0.1528, 0.3329, 0.7671", \
+            "0.09668, 0.1179, 0.1773, 0.3461, 0.7723" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.177, 0.2032, 0.2773, 0.4531, 0.8427", \
-            "0.2062, 0.2325, 0.3065, 0.4824, 0.8719", \
-            "0.2994, 0.3255, 0.3993, 0.5755, 0.9653", \
-            "0.5308, 0.5678, 0.652, 0.8301, 1.221", \
-            "0.704, 0.7521, 0.8542, 1.036, 1.425" \
+            "0.145, 0.1694, 0.2402, 0.4143, 0.8032", \
+            "0.1768, 0.2011, 0.272, 0.4466, 0.8355", \
+            "0.2625, 0.2874, 0.3586, 0.5335, 0.9227", \
+            "0.4687, 0.5027, 0.5828, 0.7594, 1.149", \
+            "0.6283, 0.6722, 0.7667, 0.9469, 1.336" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05246, 0.07392, 0.1581, 0.3993, 0.9544", \
-            "0.05254, 0.07415, 0.1584, 0.3996, 0.9545", \
-            "0.0571, 0.0768, 0.1593, 0.3994, 0.9545", \
-            "0.1043, 0.1216, 0.1856, 0.4085, 0.9571", \
-            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
+            "0.03845, 0.06095, 0.1484, 0.393, 0.9486", \
+            "0.03858, 0.06115, 0.1484, 0.3932, 0.9486", \
+            "0.04162, 0.06322, 0.1491, 0.3933, 0.9487", \
+            "0.06727, 0.08743, 0.1633, 0.3979, 0.9506", \
+            "0.09434, 0.1171, 0.1858, 0.4061, 0.9535" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2242, 0.2549, 0.3292, 0.4883, 0.8219", \
-            "0.2517, 0.2807, 0.3549, 0.5136, 0.847", \
-            "0.34, 0.3687, 0.4427, 0.6025, 0.9362", \
-            "0.5782, 0.6155, 0.7, 0.8656, 1.203", \
-            "0.7517, 0.7982, 0.8982, 1.074, 1.412" \
+            "0.1887, 0.2166, 0.2856, 0.438, 0.7697", \
+            "0.2177, 0.2446, 0.3144, 0.4672, 0.799", \
+            "0.2951, 0.3221, 0.392, 0.5453, 0.8773", \
+            "0.4864, 0.5211, 0.6015, 0.7603, 1.094", \
+            "0.6329, 0.6758, 0.7692, 0.9351, 1.269" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06114, 0.08295, 0.1511, 0.3359, 0.7719", \
-            "0.06178, 0.08256, 0.1516, 0.3362, 0.7718", \
-            "0.06337, 0.08397, 0.1523, 0.3365, 0.7718", \
-            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
-            "0.1496, 0.1698, 0.2221, 0.3747, 0.7879" \
+            "0.04503, 0.06492, 0.1336, 0.323, 0.7636", \
+            "0.04508, 0.06504, 0.1338, 0.3234, 0.7636", \
+            "0.04698, 0.06642, 0.1346, 0.3237, 0.7636", \
+            "0.07078, 0.09021, 0.1531, 0.3332, 0.7675", \
+            "0.0965, 0.1178, 0.1773, 0.3464, 0.7728" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1793, 0.2055, 0.2796, 0.4553, 0.845", \
-            "0.2107, 0.237, 0.3111, 0.487, 0.8764", \
-            "0.2987, 0.325, 0.3989, 0.5753, 0.9649", \
-            "0.5298, 0.5644, 0.6476, 0.8264, 1.217", \
-            "0.714, 0.7583, 0.8561, 1.039, 1.429" \
+            "0.1144, 0.1389, 0.2098, 0.3837, 0.7726", \
+            "0.1437, 0.168, 0.2389, 0.4134, 0.8023", \
+            "0.224, 0.2505, 0.3229, 0.4978, 0.887", \
+            "0.3831, 0.4229, 0.509, 0.6858, 1.076", \
+            "0.4981, 0.5484, 0.6552, 0.8382, 1.227" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0472, 0.06991, 0.1563, 0.3992, 0.9544", \
-            "0.04727, 0.06991, 0.1566, 0.3996, 0.9545", \
-            "0.049, 0.07118, 0.1568, 0.3994, 0.9544", \
-            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
-            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
+            "0.03764, 0.06036, 0.1482, 0.393, 0.9486", \
+            "0.0377, 0.06059, 0.1485, 0.393, 0.9486", \
+            "0.0466, 0.06731, 0.1509, 0.3932, 0.9486", \
+            "0.08205, 0.1042, 0.173, 0.4011, 0.9519", \
+            "0.1128, 0.1405, 0.2075, 0.4134, 0.9563" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2252, 0.2566, 0.3304, 0.4865, 0.8194", \
-            "0.2557, 0.2848, 0.3593, 0.5158, 0.8487", \
-            "0.3347, 0.3637, 0.4381, 0.5952, 0.9284", \
-            "0.5478, 0.5837, 0.6682, 0.8315, 1.167", \
-            "0.7142, 0.7579, 0.8555, 1.027, 1.363" \
+            "0.1437, 0.1704, 0.2387, 0.3898, 0.7209", \
+            "0.1703, 0.1965, 0.2649, 0.4163, 0.7472", \
+            "0.2518, 0.2796, 0.3493, 0.5016, 0.8327", \
+            "0.4147, 0.4529, 0.5363, 0.6948, 1.029", \
+            "0.5318, 0.5789, 0.6791, 0.8458, 1.178" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05571, 0.07622, 0.1454, 0.3331, 0.7716", \
-            "0.05581, 0.07636, 0.1457, 0.3333, 0.7715", \
-            "0.05636, 0.07692, 0.1461, 0.3334, 0.7716", \
-            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
-            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
+            "0.04283, 0.06282, 0.132, 0.3218, 0.7625", \
+            "0.04271, 0.06294, 0.1323, 0.3223, 0.7627", \
+            "0.04967, 0.0685, 0.1344, 0.3225, 0.7626", \
+            "0.08317, 0.1028, 0.161, 0.3367, 0.7696", \
+            "0.1123, 0.1362, 0.193, 0.3526, 0.7755" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
-            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
-            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
-            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
-            "0.7339, 0.7611, 0.8361, 1.013, 1.403" \
+            "0.188, 0.216, 0.2868, 0.4608, 0.8512", \
+            "0.2273, 0.2518, 0.3228, 0.4969, 0.8859", \
+            "0.3132, 0.3378, 0.409, 0.5841, 0.9731", \
+            "0.4815, 0.5066, 0.578, 0.753, 1.141", \
+            "0.6045, 0.631, 0.7036, 0.8791, 1.267" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
-            "0.04763, 0.07036, 0.1567, 0.3997, 0.9543", \
-            "0.0477, 0.07038, 0.1568, 0.3995, 0.9545", \
-            "0.04912, 0.07152, 0.157, 0.399, 0.9541", \
-            "0.05174, 0.07366, 0.1582, 0.3998, 0.9537" \
+            "0.03928, 0.06172, 0.1488, 0.3931, 0.9487", \
+            "0.03933, 0.06187, 0.149, 0.3933, 0.9487", \
+            "0.03967, 0.06194, 0.1491, 0.3934, 0.9487", \
+            "0.04194, 0.06371, 0.1496, 0.3924, 0.9482", \
+            "0.04718, 0.0678, 0.1518, 0.3936, 0.9478" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
-            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
-            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
-            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
-            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
+            "0.2225, 0.2492, 0.3184, 0.4705, 0.8034", \
+            "0.2563, 0.2831, 0.3523, 0.5034, 0.8349", \
+            "0.3327, 0.3595, 0.429, 0.5822, 0.9136", \
+            "0.4988, 0.5255, 0.5948, 0.7473, 1.077", \
+            "0.6304, 0.658, 0.7286, 0.882, 1.213" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05582, 0.07635, 0.1455, 0.3331, 0.7715", \
-            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
-            "0.05595, 0.07651, 0.1459, 0.3336, 0.7718", \
-            "0.05632, 0.07676, 0.1458, 0.3324, 0.771", \
-            "0.05797, 0.07832, 0.147, 0.3335, 0.7706" \
+            "0.04503, 0.06495, 0.1336, 0.3231, 0.7636", \
+            "0.04511, 0.06507, 0.1337, 0.3235, 0.7635", \
+            "0.04509, 0.06506, 0.1338, 0.3233, 0.7635", \
+            "0.04572, 0.06552, 0.1338, 0.3221, 0.7622", \
+            "0.0495, 0.06884, 0.1362, 0.3239, 0.7622" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
-            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
-            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
-            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
-            "0.7339, 0.7611, 0.8561, 1.039, 1.429" \
+            "0.188, 0.216, 0.2868, 0.4608, 0.8512", \
+            "0.2273, 0.2518, 0.3228, 0.4969, 0.8859", \
+            "0.3132, 0.3378, 0.409, 0.5841, 0.9731", \
+            "0.4815, 0.5066, 0.578, 0.753, 1.141", \
+            "0.6045, 0.631, 0.7036, 0.8791, 1.267" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
-            "0.04763, 0.07036, 0.1567, 0.3997, 0.9545", \
-            "0.049, 0.07118, 0.1568, 0.3995, 0.9545", \
-            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
-            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
+            "0.03928, 0.06172, 0.1488, 0.3931, 0.9487", \
+            "0.03933, 0.06187, 0.149, 0.3933, 0.9487", \
+            "0.0466, 0.06731, 0.1509, 0.3934, 0.9487", \
+            "0.08205, 0.1042, 0.173, 0.4011, 0.9519", \
+            "0.1128, 0.1405, 0.2075, 0.4134, 0.9563" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
-            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
-            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
-            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
-            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
+            "0.2225, 0.2492, 0.3184, 0.4705, 0.8034", \
+            "0.2563, 0.2831, 0.3523, 0.5034, 0.8349", \
+            "0.3327, 0.3595, 0.429, 0.5822, 0.9136", \
+            "0.4988, 0.5255, 0.5948, 0.7473, 1.077", \
+            "0.6304, 0.658, 0.7286, 0.882, 1.213" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05582, 0.07635, 0.1455, 0.3331, 0.7716", \
-            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
-            "0.05636, 0.07692, 0.1461, 0.3336, 0.7718", \
-            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
-            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
+            "0.04503, 0.06495, 0.1336, 0.3231, 0.7636", \
+            "0.04511, 0.06507, 0.1337, 0.3235, 0.7635", \
+            "0.04967, 0.0685, 0.1344, 0.3233, 0.7635", \
+            "0.08317, 0.1028, 0.161, 0.3367, 0.7696", \
+            "0.1123, 0.1362, 0.193, 0.3526, 0.7755" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005274, 0.00583, 0.006127, 0.006352, 0.006471", \
-            "0.005401, 0.005564, 0.005866, 0.006041, 0.006125", \
-            "0.005192, 0.005295, 0.005524, 0.005757, 0.005906", \
-            "0.005877, 0.00586, 0.005953, 0.006138, 0.006321", \
-            "0.007345, 0.007217, 0.007184, 0.007294, 0.007456" \
+            "0.005529, 0.00576, 0.005949, 0.00609, 0.00617", \
+            "0.005514, 0.005626, 0.005839, 0.005912, 0.005968", \
+            "0.005417, 0.005502, 0.005683, 0.005836, 0.005924", \
+            "0.005807, 0.00581, 0.005895, 0.006038, 0.006162", \
+            "0.006918, 0.006851, 0.006849, 0.006944, 0.007059" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008858, 0.01263, 0.01293, 0.01316, 0.01323", \
-            "0.01212, 0.01231, 0.01264, 0.01284, 0.01296", \
-            "0.01198, 0.0121, 0.01237, 0.0126, 0.01276", \
-            "0.01275, 0.01271, 0.0128, 0.01303, 0.01322", \
-            "0.01422, 0.01405, 0.01399, 0.01411, 0.0143" \
+            "0.00856, 0.009428, 0.009599, 0.009712, 0.01086", \
+            "0.009109, 0.009259, 0.009525, 0.009653, 0.009726", \
+            "0.009062, 0.00916, 0.009394, 0.009569, 0.009703", \
+            "0.009504, 0.009502, 0.00961, 0.009799, 0.009947", \
+            "0.01066, 0.01057, 0.01057, 0.0107, 0.01084" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0051, 0.005565, 0.005869, 0.006089, 0.006196", \
-            "0.005148, 0.005308, 0.005605, 0.005777, 0.005855", \
-            "0.004935, 0.005036, 0.005261, 0.005488, 0.00563", \
-            "0.005614, 0.005597, 0.005686, 0.005867, 0.006044", \
-            "0.007076, 0.006947, 0.006913, 0.00702, 0.007177" \
+            "0.00401, 0.004217, 0.00441, 0.004521, 0.004591", \
+            "0.003933, 0.004066, 0.00426, 0.004319, 0.004358", \
+            "0.003804, 0.003889, 0.004067, 0.004229, 0.004308", \
+            "0.004177, 0.00418, 0.004263, 0.004405, 0.004525", \
+            "0.005289, 0.005218, 0.005216, 0.00531, 0.005423" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008977, 0.01289, 0.0132, 0.01342, 0.01348", \
-            "0.01239, 0.01258, 0.01292, 0.0131, 0.01321", \
-            "0.01227, 0.01238, 0.01265, 0.01288, 0.01304", \
-            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351", \
-            "0.0145, 0.01433, 0.01427, 0.0144, 0.01459" \
+            "0.00988, 0.0111, 0.01121, 0.01152, 0.01183", \
+            "0.01068, 0.01085, 0.0111, 0.01124, 0.01134", \
+            "0.01062, 0.01072, 0.01096, 0.01116, 0.0113", \
+            "0.01103, 0.01103, 0.01115, 0.01135, 0.01151", \
+            "0.01219, 0.0121, 0.01211, 0.01225, 0.0124" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005897, 0.006394, 0.006688, 0.006913, 0.007017", \
-            "0.005504, 0.005698, 0.005978, 0.006053, 0.006138", \
-            "0.005126, 0.005246, 0.005499, 0.005778, 0.005912", \
-            "0.006162, 0.006184, 0.006317, 0.006536, 0.006722", \
-            "0.008677, 0.008616, 0.008646, 0.008798, 0.008975" \
+            "0.003732, 0.00397, 0.004166, 0.004285, 0.004269", \
+            "0.003226, 0.00336, 0.003565, 0.003621, 0.003655", \
+            "0.003156, 0.003238, 0.00342, 0.003608, 0.003699", \
+            "0.004989, 0.004975, 0.005049, 0.005189, 0.005309", \
+            "0.00814, 0.008036, 0.008014, 0.008104, 0.008217" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01941, 0.02324, 0.02332, 0.02362, 0.02242", \
-            "0.02213, 0.02229, 0.0227, 0.02293, 0.0232", \
-            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228", \
-            "0.02296, 0.02297, 0.02315, 0.02343, 0.02365", \
-            "0.02547, 0.02538, 0.02541, 0.02561, 0.02583" \
+            "0.01313, 0.01348, 0.01359, 0.01362, 0.01276", \
+            "0.0128, 0.01295, 0.01314, 0.01328, 0.01284", \
+            "0.01282, 0.0129, 0.01311, 0.01329, 0.01338", \
+            "0.01459, 0.01456, 0.01464, 0.01479, 0.0149", \
+            "0.01764, 0.0175, 0.01748, 0.01758, 0.0177" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0188, 0.01912, 0.01933, 0.01982, 0.01933", \
-            "0.01832, 0.01861, 0.01889, 0.01816, 0.02038", \
-            "0.01822, 0.01839, 0.01876, 0.01911, 0.01906", \
-            "0.01886, 0.019, 0.01927, 0.01953, 0.01967", \
-            "0.02024, 0.02036, 0.02059, 0.02084, 0.02101" \
+            "0.01271, 0.01428, 0.01443, 0.01467, 0.01613", \
+            "0.014, 0.01412, 0.01428, 0.01376, 0.01389", \
+            "0.01403, 0.01412, 0.01434, 0.01445, 0.01455", \
+            "0.01474, 0.01484, 0.01503, 0.0152, 0.01528", \
+            "0.01613, 0.01622, 0.01638, 0.01656, 0.01664" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01115, 0.0115, 0.01178, 0.01203, 0.01229", \
-            "0.01069, 0.01086, 0.01122, 0.01137, 0.01148", \
-            "0.01035, 0.01051, 0.01085, 0.01104, 0.01116", \
-            "0.01097, 0.01111, 0.01141, 0.01167, 0.0118", \
-            "0.0124, 0.0125, 0.01278, 0.01304, 0.01319" \
+            "0.006652, 0.008734, 0.0089, 0.009087, 0.009233", \
+            "0.008152, 0.008294, 0.008535, 0.008653, 0.008745", \
+            "0.007903, 0.008035, 0.00828, 0.008467, 0.00855", \
+            "0.008548, 0.008655, 0.008882, 0.009077, 0.009178", \
+            "0.01006, 0.01014, 0.01034, 0.01055, 0.01068" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01235, 0.01276, 0.01301, 0.01336, 0.01318", \
-            "0.01191, 0.01215, 0.01243, 0.0121, 0.01326", \
-            "0.01167, 0.01182, 0.01213, 0.01244, 0.01248", \
-            "0.01251, 0.01259, 0.0128, 0.01304, 0.0132", \
-            "0.01446, 0.01449, 0.01462, 0.01482, 0.01499" \
+            "0.008219, 0.009125, 0.009296, 0.009477, 0.0102", \
+            "0.008611, 0.008741, 0.00892, 0.008689, 0.008771", \
+            "0.008591, 0.008681, 0.008878, 0.00903, 0.009125", \
+            "0.009862, 0.009908, 0.01004, 0.01019, 0.01029", \
+            "0.01214, 0.01213, 0.0122, 0.01233, 0.01243" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01528, 0.01737, 0.01755, 0.01782, 0.01736", \
-            "0.01641, 0.01657, 0.01696, 0.01715, 0.01734", \
-            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698", \
-            "0.01697, 0.01704, 0.01728, 0.01755, 0.01772", \
-            "0.01894, 0.01894, 0.0191, 0.01933, 0.01951" \
+            "0.009892, 0.01111, 0.01125, 0.01135, 0.011", \
+            "0.01048, 0.01062, 0.01084, 0.01097, 0.01079", \
+            "0.01036, 0.01047, 0.01069, 0.01088, 0.01097", \
+            "0.01157, 0.01161, 0.01176, 0.01193, 0.01204", \
+            "0.01385, 0.01382, 0.01391, 0.01407, 0.01419" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003531;
-      rise_capacitance : 0.003529;
-      rise_capacitance_range (0.002693, 0.004341);
-      fall_capacitance : 0.003534;
-      fall_capacitance_range (0.002672, 0.004341);
+      capacitance : 0.003218;
+      rise_capacitance : 0.003254;
+      rise_capacitance_range (0.002936, 0.003564);
+      fall_capacitance : 0.003183;
+      fall_capacitance_range (0.002869, 0.003497);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001183");
+          values ("-0.001302");
         }
         fall_power (scalar) {
-          values ("0.001319");
+          values ("0.001335");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003533;
-      rise_capacitance : 0.00353;
-      rise_capacitance_range (0.002693, 0.004344);
-      fall_capacitance : 0.003535;
-      fall_capacitance_range (0.002671, 0.004344);
+      capacitance : 0.003093;
+      rise_capacitance : 0.003129;
+      rise_capacitance_range (0.002763, 0.003487);
+      fall_capacitance : 0.003058;
+      fall_capacitance_range (0.002695, 0.00342);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001706");
+          values ("-0.001751");
         }
         fall_power (scalar) {
-          values ("0.001834");
+          values ("0.001773");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01053;
-      rise_capacitance : 0.01056;
-      rise_capacitance_range (0.009972, 0.01141);
-      fall_capacitance : 0.0105;
-      fall_capacitance_range (0.009904, 0.01134);
+      capacitance : 0.006789;
+      rise_capacitance : 0.006758;
+      rise_capacitance_range (0.005459, 0.008047);
+      fall_capacitance : 0.00682;
+      fall_capacitance_range (0.005625, 0.008047);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001301");
+          values ("-0.0006981");
         }
         fall_power (scalar) {
-          values ("0.01075");
+          values ("0.006994");
         }
       }
     }

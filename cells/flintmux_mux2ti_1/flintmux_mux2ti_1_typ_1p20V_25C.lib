@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 18.144;
-    cell_leakage_power : 187.1;
+    area : 16.3296;
+    cell_leakage_power : 173.9;
     leakage_power () {
-      value : 202.6;
+      value : 178.9;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 195.1;
+      value : 191.2;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 196.1;
+      value : 174.8;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 187.7;
+      value : 185;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 195.8;
+      value : 193.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 188.6;
+      value : 187;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 169;
+      value : 144.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 161.5;
+      value : 135.9;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1098, 0.1266, 0.1741, 0.2863, 0.5341", \
-            "0.139, 0.1558, 0.2031, 0.3157, 0.5644", \
-            "0.2184, 0.2366, 0.2852, 0.3979, 0.6468", \
-            "0.3745, 0.4016, 0.4611, 0.5756, 0.8244", \
-            "0.4878, 0.5216, 0.5961, 0.7176, 0.9655" \
+            "0.09395, 0.1097, 0.1552, 0.2664, 0.5134", \
+            "0.1215, 0.1372, 0.1828, 0.2947, 0.543", \
+            "0.1877, 0.205, 0.2519, 0.3639, 0.6126", \
+            "0.323, 0.3479, 0.4039, 0.5177, 0.7662", \
+            "0.4257, 0.457, 0.5252, 0.6445, 0.8934" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03285, 0.04681, 0.1014, 0.2574, 0.6166", \
-            "0.03295, 0.04692, 0.1016, 0.2576, 0.6167", \
-            "0.04328, 0.05513, 0.1055, 0.2583, 0.6166", \
-            "0.07868, 0.09208, 0.1318, 0.2678, 0.6204", \
-            "0.1091, 0.125, 0.1666, 0.2859, 0.6246" \
+            "0.02477, 0.03933, 0.09569, 0.2537, 0.6131", \
+            "0.0248, 0.03942, 0.09586, 0.2538, 0.6132", \
+            "0.03009, 0.0439, 0.09801, 0.2545, 0.6134", \
+            "0.05145, 0.06596, 0.1124, 0.2593, 0.6152", \
+            "0.07047, 0.08806, 0.1334, 0.2688, 0.6185" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1442, 0.1624, 0.2085, 0.3047, 0.5037", \
-            "0.1695, 0.1877, 0.2337, 0.3301, 0.5298", \
-            "0.2495, 0.2686, 0.3157, 0.4121, 0.6123", \
-            "0.4122, 0.4385, 0.4965, 0.5997, 0.8029", \
-            "0.5314, 0.5634, 0.6339, 0.7485, 0.954" \
+            "0.1189, 0.1361, 0.1789, 0.271, 0.4684", \
+            "0.1448, 0.1617, 0.2048, 0.2973, 0.4961", \
+            "0.2077, 0.2258, 0.2707, 0.3641, 0.5631", \
+            "0.3383, 0.3628, 0.417, 0.5159, 0.7159", \
+            "0.4375, 0.4673, 0.5322, 0.639, 0.8413" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03814, 0.05155, 0.0934, 0.2045, 0.4661", \
-            "0.03838, 0.0515, 0.0937, 0.2045, 0.4661", \
-            "0.04586, 0.05791, 0.09719, 0.2061, 0.4664", \
-            "0.07976, 0.09252, 0.127, 0.2236, 0.4754", \
-            "0.1088, 0.1234, 0.1601, 0.2464, 0.4834" \
+            "0.02821, 0.04053, 0.08215, 0.1958, 0.4607", \
+            "0.02824, 0.04062, 0.08227, 0.196, 0.4609", \
+            "0.03283, 0.04493, 0.08539, 0.1972, 0.4612", \
+            "0.05245, 0.0655, 0.1029, 0.2071, 0.4654", \
+            "0.07067, 0.08586, 0.1237, 0.221, 0.4716" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1096, 0.1263, 0.1737, 0.286, 0.5338", \
-            "0.1387, 0.1554, 0.2027, 0.3153, 0.564", \
-            "0.2183, 0.2365, 0.285, 0.3977, 0.6466", \
-            "0.3744, 0.4015, 0.461, 0.5755, 0.8242", \
-            "0.4878, 0.5215, 0.596, 0.7175, 0.9654" \
+            "0.09131, 0.1069, 0.1522, 0.2634, 0.5104", \
+            "0.1201, 0.1357, 0.181, 0.2927, 0.541", \
+            "0.1875, 0.2047, 0.2514, 0.3635, 0.6121", \
+            "0.3232, 0.3482, 0.4042, 0.5179, 0.7665", \
+            "0.4259, 0.4573, 0.5256, 0.6448, 0.8937" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03278, 0.04675, 0.1014, 0.2574, 0.6166", \
-            "0.03289, 0.04687, 0.1016, 0.2576, 0.6166", \
-            "0.04327, 0.05514, 0.1055, 0.2583, 0.6166", \
-            "0.07869, 0.0921, 0.1318, 0.2678, 0.6204", \
-            "0.1091, 0.125, 0.1666, 0.2859, 0.6246" \
+            "0.02432, 0.03888, 0.09543, 0.2536, 0.6131", \
+            "0.02437, 0.03895, 0.09557, 0.2538, 0.6131", \
+            "0.02993, 0.04364, 0.09782, 0.2544, 0.6134", \
+            "0.05151, 0.06601, 0.1124, 0.2592, 0.6154", \
+            "0.07057, 0.08819, 0.1333, 0.2687, 0.6186" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1441, 0.1624, 0.2086, 0.3046, 0.5035", \
-            "0.1696, 0.1878, 0.2339, 0.3301, 0.5298", \
-            "0.2496, 0.2687, 0.3158, 0.4122, 0.6124", \
-            "0.4124, 0.4386, 0.4966, 0.5998, 0.8029", \
-            "0.5316, 0.5635, 0.634, 0.7486, 0.954" \
+            "0.1224, 0.1396, 0.1824, 0.2745, 0.4719", \
+            "0.1473, 0.1642, 0.2074, 0.2999, 0.4987", \
+            "0.2092, 0.2274, 0.2724, 0.3659, 0.5648", \
+            "0.3392, 0.3636, 0.4179, 0.5169, 0.7171", \
+            "0.4382, 0.4679, 0.5328, 0.6397, 0.842" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0382, 0.05158, 0.09342, 0.2045, 0.4661", \
-            "0.03843, 0.05153, 0.09372, 0.2046, 0.4661", \
-            "0.04587, 0.05794, 0.09717, 0.2061, 0.4664", \
-            "0.07978, 0.09251, 0.127, 0.2234, 0.4754", \
-            "0.1088, 0.1234, 0.16, 0.2462, 0.4833" \
+            "0.02827, 0.0406, 0.08224, 0.1958, 0.4608", \
+            "0.02829, 0.0407, 0.08242, 0.196, 0.4608", \
+            "0.03285, 0.04501, 0.08562, 0.1973, 0.4612", \
+            "0.05231, 0.06539, 0.1029, 0.2073, 0.4657", \
+            "0.07056, 0.08576, 0.1237, 0.2213, 0.4717" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1113, 0.1281, 0.1754, 0.2875, 0.535", \
-            "0.1399, 0.1566, 0.204, 0.3166, 0.5655", \
-            "0.2122, 0.2302, 0.2788, 0.3918, 0.6407", \
-            "0.3672, 0.3925, 0.4506, 0.566, 0.815", \
-            "0.4865, 0.518, 0.5887, 0.7103, 0.9593" \
+            "0.07172, 0.08743, 0.1328, 0.2439, 0.4913", \
+            "0.1009, 0.1164, 0.1617, 0.273, 0.5207", \
+            "0.1593, 0.1782, 0.2259, 0.3384, 0.5867", \
+            "0.2627, 0.2911, 0.3527, 0.4669, 0.7152", \
+            "0.3355, 0.3701, 0.4476, 0.5714, 0.8203" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02961, 0.04433, 0.1002, 0.2574, 0.6166", \
-            "0.02971, 0.0444, 0.1004, 0.2577, 0.6167", \
-            "0.03482, 0.04888, 0.1027, 0.2582, 0.6168", \
-            "0.05885, 0.07335, 0.1197, 0.2648, 0.6195", \
-            "0.08114, 0.09833, 0.144, 0.2765, 0.6233" \
+            "0.02366, 0.0384, 0.09526, 0.2536, 0.6131", \
+            "0.02407, 0.03878, 0.09545, 0.2538, 0.6131", \
+            "0.03498, 0.04797, 0.09997, 0.255, 0.6132", \
+            "0.06053, 0.07758, 0.1216, 0.2622, 0.6168", \
+            "0.08329, 0.1038, 0.1521, 0.2779, 0.6218" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1452, 0.1639, 0.2098, 0.3045, 0.5028", \
-            "0.1704, 0.1886, 0.2348, 0.3299, 0.5294", \
-            "0.2364, 0.2556, 0.3031, 0.399, 0.5987", \
-            "0.3816, 0.4065, 0.4636, 0.566, 0.7678", \
-            "0.4928, 0.5229, 0.5905, 0.7014, 0.9057" \
+            "0.09183, 0.1086, 0.1508, 0.2423, 0.4392", \
+            "0.1187, 0.1351, 0.1774, 0.2692, 0.467", \
+            "0.1803, 0.1993, 0.2449, 0.3389, 0.5372", \
+            "0.291, 0.3178, 0.3754, 0.4746, 0.6742", \
+            "0.3739, 0.4064, 0.4776, 0.5876, 0.7895" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03485, 0.0476, 0.0897, 0.2024, 0.4659", \
-            "0.03489, 0.04765, 0.08994, 0.2024, 0.4659", \
-            "0.03909, 0.05163, 0.09253, 0.2033, 0.4662", \
-            "0.06087, 0.07407, 0.1125, 0.2163, 0.4727", \
-            "0.08227, 0.09722, 0.1359, 0.2324, 0.4797" \
+            "0.02673, 0.03915, 0.08118, 0.1951, 0.4601", \
+            "0.02667, 0.03932, 0.08137, 0.1954, 0.4604", \
+            "0.03638, 0.04803, 0.0878, 0.198, 0.4607", \
+            "0.06123, 0.0755, 0.1107, 0.2102, 0.4677", \
+            "0.08336, 0.1007, 0.1395, 0.2298, 0.4746" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1643, 0.1822, 0.2293, 0.3416, 0.5895", \
-            "0.1971, 0.214, 0.2616, 0.3747, 0.6232", \
-            "0.268, 0.2848, 0.3324, 0.4454, 0.6947", \
-            "0.3968, 0.4141, 0.4618, 0.5748, 0.8237", \
-            "0.4894, 0.5074, 0.5559, 0.669, 0.918" \
+            "0.1212, 0.137, 0.1823, 0.2936, 0.5409", \
+            "0.1547, 0.1704, 0.2158, 0.3271, 0.5756", \
+            "0.2165, 0.2322, 0.2775, 0.3896, 0.6386", \
+            "0.3279, 0.3444, 0.3905, 0.5024, 0.7507", \
+            "0.4078, 0.4259, 0.4732, 0.5858, 0.8346" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02988, 0.04454, 0.1004, 0.2574, 0.6166", \
-            "0.02996, 0.04459, 0.1005, 0.2576, 0.6168", \
-            "0.03017, 0.04477, 0.1006, 0.2576, 0.6168", \
-            "0.03189, 0.04626, 0.1012, 0.2575, 0.6164", \
-            "0.03479, 0.04878, 0.1027, 0.2581, 0.6167" \
+            "0.02484, 0.03937, 0.09571, 0.2537, 0.6131", \
+            "0.02489, 0.03948, 0.09582, 0.2539, 0.6133", \
+            "0.02499, 0.03947, 0.09572, 0.254, 0.6133", \
+            "0.0282, 0.04196, 0.09695, 0.2537, 0.6124", \
+            "0.03313, 0.04617, 0.09923, 0.2553, 0.6134" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1871, 0.2054, 0.2514, 0.346, 0.5453", \
-            "0.2201, 0.2383, 0.2845, 0.3791, 0.5776", \
-            "0.2876, 0.3059, 0.352, 0.4473, 0.6467", \
-            "0.4202, 0.4385, 0.4847, 0.5798, 0.7791", \
-            "0.5216, 0.5403, 0.5872, 0.6828, 0.8823" \
+            "0.1423, 0.1591, 0.202, 0.294, 0.491", \
+            "0.1725, 0.1894, 0.2324, 0.3242, 0.5232", \
+            "0.228, 0.2447, 0.2872, 0.3799, 0.5788", \
+            "0.341, 0.3581, 0.4013, 0.4938, 0.6921", \
+            "0.4276, 0.4456, 0.4902, 0.584, 0.7836" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03493, 0.04768, 0.08981, 0.2024, 0.4658", \
-            "0.03498, 0.04777, 0.09005, 0.2029, 0.4662", \
-            "0.03492, 0.04777, 0.09005, 0.2029, 0.4661", \
-            "0.03566, 0.04839, 0.09036, 0.2027, 0.4652", \
-            "0.03775, 0.05035, 0.09168, 0.2035, 0.4659" \
+            "0.02827, 0.0406, 0.08228, 0.1958, 0.4608", \
+            "0.02828, 0.04067, 0.08235, 0.1962, 0.4609", \
+            "0.02777, 0.04007, 0.08189, 0.1962, 0.461", \
+            "0.02948, 0.04168, 0.08285, 0.1958, 0.4593", \
+            "0.03347, 0.04526, 0.0857, 0.1982, 0.4615" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1643, 0.1822, 0.2293, 0.3416, 0.5895", \
-            "0.1971, 0.214, 0.2616, 0.3747, 0.6232", \
-            "0.268, 0.2848, 0.3324, 0.4454, 0.6947", \
-            "0.3968, 0.4141, 0.4618, 0.5748, 0.8237", \
-            "0.4894, 0.518, 0.5887, 0.7103, 0.9593" \
+            "0.1212, 0.137, 0.1823, 0.2936, 0.5409", \
+            "0.1547, 0.1704, 0.2158, 0.3271, 0.5756", \
+            "0.2165, 0.2322, 0.2775, 0.3896, 0.6386", \
+            "0.3279, 0.3444, 0.3905, 0.5024, 0.7507", \
+            "0.4078, 0.4259, 0.4732, 0.5858, 0.8346" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02988, 0.04454, 0.1004, 0.2574, 0.6166", \
-            "0.02996, 0.04459, 0.1005, 0.2577, 0.6168", \
-            "0.03482, 0.04888, 0.1027, 0.2582, 0.6168", \
-            "0.05885, 0.07335, 0.1197, 0.2648, 0.6195", \
-            "0.08114, 0.09833, 0.144, 0.2765, 0.6233" \
+            "0.02484, 0.03937, 0.09571, 0.2537, 0.6131", \
+            "0.02489, 0.03948, 0.09582, 0.2539, 0.6133", \
+            "0.03498, 0.04797, 0.09997, 0.255, 0.6133", \
+            "0.06053, 0.07758, 0.1216, 0.2622, 0.6168", \
+            "0.08329, 0.1038, 0.1521, 0.2779, 0.6218" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1871, 0.2054, 0.2514, 0.346, 0.5453", \
-            "0.2201, 0.2383, 0.2845, 0.3791, 0.5776", \
-            "0.2876, 0.3059, 0.352, 0.4473, 0.6467", \
-            "0.4202, 0.4385, 0.4847, 0.5798, 0.7791", \
-            "0.5216, 0.5403, 0.5905, 0.7014, 0.9057" \
+            "0.1423, 0.1591, 0.202, 0.294, 0.491", \
+            "0.1725, 0.1894, 0.2324, 0.3242, 0.5232", \
+            "0.228, 0.2447, 0.2872, 0.3799, 0.5788", \
+            "0.341, 0.3581, 0.4013, 0.4938, 0.6921", \
+            "0.4276, 0.4456, 0.4902, 0.5876, 0.7895" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03493, 0.04768, 0.08981, 0.2024, 0.4659", \
-            "0.03498, 0.04777, 0.09005, 0.2029, 0.4662", \
-            "0.03909, 0.05163, 0.09253, 0.2033, 0.4662", \
-            "0.06087, 0.07407, 0.1125, 0.2163, 0.4727", \
-            "0.08227, 0.09722, 0.1359, 0.2324, 0.4797" \
+            "0.02827, 0.0406, 0.08228, 0.1958, 0.4608", \
+            "0.02828, 0.04067, 0.08235, 0.1962, 0.4609", \
+            "0.03638, 0.04803, 0.0878, 0.198, 0.461", \
+            "0.06123, 0.0755, 0.1107, 0.2102, 0.4677", \
+            "0.08336, 0.1007, 0.1395, 0.2298, 0.4746" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006799, 0.007058, 0.00745, 0.007747, 0.007855", \
-            "0.006461, 0.006645, 0.006978, 0.007281, 0.007305", \
-            "0.006475, 0.006535, 0.006761, 0.007103, 0.007295", \
-            "0.008775, 0.008598, 0.00855, 0.008697, 0.008918", \
-            "0.01266, 0.01224, 0.01195, 0.01193, 0.01206" \
+            "0.006901, 0.007096, 0.00733, 0.0075, 0.007609", \
+            "0.006774, 0.006906, 0.007158, 0.007318, 0.007195", \
+            "0.006777, 0.006836, 0.007024, 0.007238, 0.007465", \
+            "0.008487, 0.00839, 0.008389, 0.008517, 0.008677", \
+            "0.01179, 0.01153, 0.01137, 0.01139, 0.01149" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01502, 0.01576, 0.01614, 0.01644, 0.01652", \
-            "0.01513, 0.01529, 0.01573, 0.01599, 0.01603", \
-            "0.01528, 0.01533, 0.0156, 0.01594, 0.01611", \
-            "0.01776, 0.01752, 0.01746, 0.01766, 0.01789", \
-            "0.02169, 0.02119, 0.02084, 0.02086, 0.02103" \
+            "0.01161, 0.01185, 0.01213, 0.01229, 0.0125", \
+            "0.01148, 0.01162, 0.01195, 0.01216, 0.01243", \
+            "0.01154, 0.0116, 0.01185, 0.01213, 0.0123", \
+            "0.01343, 0.01331, 0.01334, 0.01352, 0.0137", \
+            "0.01678, 0.01649, 0.01634, 0.01642, 0.01657" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006488, 0.006727, 0.007117, 0.007416, 0.00749", \
-            "0.006142, 0.006318, 0.00665, 0.006941, 0.006971", \
-            "0.006148, 0.006207, 0.006429, 0.006761, 0.006958", \
-            "0.008441, 0.008264, 0.008214, 0.008357, 0.008572", \
-            "0.01232, 0.0119, 0.01161, 0.01158, 0.01171" \
+            "0.004864, 0.00506, 0.005322, 0.005466, 0.005515", \
+            "0.004693, 0.004829, 0.005105, 0.005231, 0.005123", \
+            "0.004656, 0.004717, 0.004903, 0.005107, 0.005292", \
+            "0.006361, 0.006264, 0.006261, 0.006388, 0.006542", \
+            "0.009661, 0.009405, 0.009238, 0.009256, 0.009362" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01531, 0.01611, 0.0165, 0.01679, 0.01671", \
-            "0.01546, 0.01565, 0.01606, 0.01634, 0.01639", \
-            "0.01563, 0.01568, 0.01594, 0.01629, 0.01646", \
-            "0.01812, 0.01788, 0.01782, 0.01801, 0.01825", \
-            "0.02205, 0.02155, 0.0212, 0.02121, 0.02139" \
+            "0.01367, 0.01397, 0.01415, 0.0144, 0.0148", \
+            "0.01353, 0.01367, 0.014, 0.01419, 0.0144", \
+            "0.01356, 0.01363, 0.01387, 0.01416, 0.01432", \
+            "0.01541, 0.0153, 0.01534, 0.01554, 0.01572", \
+            "0.01876, 0.01848, 0.01834, 0.01843, 0.01859" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007225, 0.007491, 0.007895, 0.008194, 0.008153", \
-            "0.006355, 0.006545, 0.006817, 0.007158, 0.007073", \
-            "0.006336, 0.00643, 0.006697, 0.007044, 0.007245", \
-            "0.01028, 0.01019, 0.01023, 0.01043, 0.01063", \
-            "0.01747, 0.01721, 0.01705, 0.01712, 0.01728" \
+            "0.004216, 0.004471, 0.004769, 0.004809, 0.004823", \
+            "0.003615, 0.003767, 0.004045, 0.004209, 0.004192", \
+            "0.004207, 0.004253, 0.004435, 0.00464, 0.004787", \
+            "0.009452, 0.009309, 0.009292, 0.009418, 0.009553", \
+            "0.01761, 0.01725, 0.01704, 0.01705, 0.01716" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02814, 0.02879, 0.02923, 0.02938, 0.02956", \
-            "0.02765, 0.02785, 0.02825, 0.02847, 0.02829", \
-            "0.02785, 0.02792, 0.02827, 0.02865, 0.02897", \
-            "0.03201, 0.03192, 0.03198, 0.03225, 0.03254", \
-            "0.03935, 0.03901, 0.03886, 0.03901, 0.03924" \
+            "0.01652, 0.01668, 0.01697, 0.01705, 0.01742", \
+            "0.01598, 0.01614, 0.01645, 0.01659, 0.0164", \
+            "0.01672, 0.01677, 0.01698, 0.0172, 0.01727", \
+            "0.02203, 0.02187, 0.02185, 0.02201, 0.02215", \
+            "0.0302, 0.02976, 0.02956, 0.02959, 0.02973" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0226, 0.02372, 0.02422, 0.02435, 0.02418", \
-            "0.02271, 0.02325, 0.02333, 0.02363, 0.02318", \
-            "0.02289, 0.02313, 0.02351, 0.02381, 0.02408", \
-            "0.02532, 0.02542, 0.02577, 0.02607, 0.02628", \
-            "0.0293, 0.0294, 0.02965, 0.02996, 0.03014" \
+            "0.01765, 0.01782, 0.01798, 0.01809, 0.01798", \
+            "0.01754, 0.0177, 0.01784, 0.01809, 0.01924", \
+            "0.01786, 0.01803, 0.01827, 0.01846, 0.01865", \
+            "0.02036, 0.02044, 0.02068, 0.02091, 0.02109", \
+            "0.02424, 0.0243, 0.0245, 0.02474, 0.02487" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01264, 0.01413, 0.0145, 0.01481, 0.01494", \
-            "0.01305, 0.01332, 0.01367, 0.01396, 0.01412", \
-            "0.01301, 0.01318, 0.0136, 0.01393, 0.01415", \
-            "0.01523, 0.01537, 0.01573, 0.01605, 0.01622", \
-            "0.01915, 0.01924, 0.01956, 0.0199, 0.0201" \
+            "0.01038, 0.01077, 0.011, 0.0112, 0.01117", \
+            "0.009988, 0.01014, 0.01046, 0.01061, 0.01069", \
+            "0.009968, 0.01012, 0.01042, 0.01068, 0.01076", \
+            "0.01232, 0.01242, 0.01269, 0.01294, 0.01307", \
+            "0.01658, 0.01663, 0.01684, 0.01709, 0.01731" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01491, 0.0156, 0.01606, 0.01627, 0.01617", \
-            "0.01453, 0.0149, 0.01507, 0.01539, 0.01513", \
-            "0.01461, 0.01478, 0.0151, 0.01543, 0.01566", \
-            "0.0178, 0.01781, 0.018, 0.01825, 0.01846", \
-            "0.02339, 0.0233, 0.02335, 0.02354, 0.02371" \
+            "0.01093, 0.01114, 0.01137, 0.01145, 0.0114", \
+            "0.01058, 0.01073, 0.01094, 0.01115, 0.01172", \
+            "0.01103, 0.01114, 0.01135, 0.01155, 0.01172", \
+            "0.01491, 0.01487, 0.01499, 0.01516, 0.01532", \
+            "0.02093, 0.02077, 0.02077, 0.02089, 0.02101" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02039, 0.02146, 0.02187, 0.0221, 0.02225", \
-            "0.02035, 0.02058, 0.02096, 0.02122, 0.0212", \
-            "0.02043, 0.02055, 0.02094, 0.02129, 0.02156", \
-            "0.02362, 0.02365, 0.02386, 0.02415, 0.02438", \
-            "0.02925, 0.02913, 0.02921, 0.02945, 0.02967" \
+            "0.01345, 0.01373, 0.01399, 0.01413, 0.01429", \
+            "0.01298, 0.01314, 0.01345, 0.0136, 0.01355", \
+            "0.01334, 0.01344, 0.0137, 0.01394, 0.01401", \
+            "0.01718, 0.01714, 0.01727, 0.01748, 0.01761", \
+            "0.02339, 0.0232, 0.0232, 0.02334, 0.02352" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003647;
-      rise_capacitance_range (0.002769, 0.004501);
-      fall_capacitance : 0.003652;
-      fall_capacitance_range (0.002746, 0.004501);
+      capacitance : 0.00337;
+      rise_capacitance : 0.003405;
+      rise_capacitance_range (0.003075, 0.00373);
+      fall_capacitance : 0.003334;
+      fall_capacitance_range (0.003005, 0.003663);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.001711");
         }
         fall_power (scalar) {
-          values ("0.001675");
+          values ("0.001736");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003651;
-      rise_capacitance : 0.003648;
-      rise_capacitance_range (0.002769, 0.004504);
-      fall_capacitance : 0.003654;
-      fall_capacitance_range (0.002745, 0.004504);
+      capacitance : 0.003245;
+      rise_capacitance : 0.00328;
+      rise_capacitance_range (0.002902, 0.003653);
+      fall_capacitance : 0.003209;
+      fall_capacitance_range (0.002832, 0.003586);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00216");
+          values ("-0.002271");
         }
         fall_power (scalar) {
-          values ("0.002323");
+          values ("0.002287");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01084;
-      rise_capacitance : 0.01086;
-      rise_capacitance_range (0.01027, 0.01174);
-      fall_capacitance : 0.01081;
-      fall_capacitance_range (0.0102, 0.01167);
+      capacitance : 0.007027;
+      rise_capacitance : 0.006994;
+      rise_capacitance_range (0.005615, 0.008363);
+      fall_capacitance : 0.00706;
+      fall_capacitance_range (0.005794, 0.008364);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001936");
+          values ("-0.001066");
         }
         fall_power (scalar) {
-          values ("0.0134");
+          values ("0.008812");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 21.7728;
-    cell_leakage_power : 441.9;
+    area : 18.144;
+    cell_leakage_power : 399.1;
     leakage_power () {
-      value : 638.4;
+      value : 531;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 503.9;
+      value : 498;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 587;
+      value : 482.5;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 278.1;
+      value : 275.9;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 414.3;
+      value : 411.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 452.5;
+      value : 449.5;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 397.7;
+      value : 340.1;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 263.2;
+      value : 204.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08682, 0.1002, 0.1341, 0.2071, 0.365", \
-            "0.1146, 0.1279, 0.1617, 0.235, 0.3929", \
-            "0.1816, 0.1969, 0.2328, 0.3068, 0.465", \
-            "0.3075, 0.3282, 0.3761, 0.4553, 0.613", \
-            "0.4007, 0.4246, 0.4834, 0.5748, 0.7353" \
+            "0.07759, 0.09032, 0.1227, 0.1948, 0.3525", \
+            "0.1015, 0.1142, 0.1465, 0.2189, 0.3766", \
+            "0.1541, 0.1685, 0.2031, 0.276, 0.4342", \
+            "0.2606, 0.2799, 0.3241, 0.4017, 0.5601", \
+            "0.3433, 0.3658, 0.4192, 0.5057, 0.6672" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02547, 0.03563, 0.07023, 0.1677, 0.3964", \
-            "0.02552, 0.03577, 0.07047, 0.1679, 0.3968", \
-            "0.03671, 0.04596, 0.07692, 0.1703, 0.3966", \
-            "0.06629, 0.07662, 0.1071, 0.186, 0.4023", \
-            "0.09247, 0.1038, 0.1397, 0.213, 0.4146" \
+            "0.02066, 0.03065, 0.0658, 0.1649, 0.3944", \
+            "0.02079, 0.03084, 0.06599, 0.165, 0.3945", \
+            "0.02724, 0.03707, 0.07018, 0.1666, 0.395", \
+            "0.04792, 0.059, 0.09006, 0.1766, 0.3986", \
+            "0.06759, 0.07969, 0.1134, 0.1935, 0.4081" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1102, 0.1244, 0.1587, 0.2255, 0.3603", \
-            "0.135, 0.1492, 0.1835, 0.2503, 0.3851", \
-            "0.2038, 0.2191, 0.2552, 0.3227, 0.458", \
-            "0.3351, 0.3549, 0.4008, 0.4755, 0.6133", \
-            "0.4348, 0.4575, 0.5125, 0.599, 0.743" \
+            "0.0966, 0.1104, 0.1427, 0.2071, 0.3404", \
+            "0.1186, 0.1322, 0.1647, 0.2294, 0.3629", \
+            "0.1696, 0.1844, 0.219, 0.2849, 0.4189", \
+            "0.2756, 0.2942, 0.337, 0.4093, 0.5452", \
+            "0.3576, 0.3789, 0.4293, 0.5105, 0.6516" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02972, 0.03969, 0.06928, 0.1448, 0.3223", \
-            "0.02981, 0.03971, 0.06961, 0.1453, 0.3227", \
-            "0.03916, 0.0481, 0.07584, 0.148, 0.3234", \
-            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326", \
-            "0.09465, 0.105, 0.1355, 0.1954, 0.3482" \
+            "0.02438, 0.03361, 0.06252, 0.139, 0.3188", \
+            "0.0244, 0.03372, 0.0627, 0.1393, 0.319", \
+            "0.0303, 0.03942, 0.06729, 0.1416, 0.3197", \
+            "0.04979, 0.05945, 0.08658, 0.1551, 0.3263", \
+            "0.06873, 0.07901, 0.108, 0.1735, 0.3385" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08669, 0.1001, 0.1339, 0.2069, 0.3648", \
-            "0.1145, 0.1278, 0.1615, 0.2348, 0.3927", \
-            "0.1816, 0.1969, 0.2328, 0.3067, 0.4649", \
-            "0.3074, 0.3281, 0.376, 0.4552, 0.6129", \
-            "0.4007, 0.4246, 0.4833, 0.5748, 0.7352" \
+            "0.07606, 0.08869, 0.1209, 0.1929, 0.3506", \
+            "0.1009, 0.1134, 0.1457, 0.2179, 0.3756", \
+            "0.154, 0.1684, 0.2029, 0.2758, 0.4341", \
+            "0.2606, 0.28, 0.3242, 0.4018, 0.5602", \
+            "0.3434, 0.3659, 0.4193, 0.5058, 0.6673" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02543, 0.03559, 0.0702, 0.1677, 0.3964", \
-            "0.0255, 0.03574, 0.07045, 0.1679, 0.3968", \
-            "0.03671, 0.04596, 0.07693, 0.1703, 0.3966", \
-            "0.0663, 0.07664, 0.1071, 0.186, 0.4023", \
-            "0.09253, 0.1038, 0.1397, 0.213, 0.4146" \
+            "0.0204, 0.03035, 0.06558, 0.1648, 0.3945", \
+            "0.02054, 0.03059, 0.0658, 0.1649, 0.3945", \
+            "0.02718, 0.03697, 0.07007, 0.1666, 0.3951", \
+            "0.04793, 0.05908, 0.09003, 0.1765, 0.3987", \
+            "0.06762, 0.07974, 0.1135, 0.1935, 0.4081" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1102, 0.1244, 0.1588, 0.2254, 0.3602", \
-            "0.1351, 0.1493, 0.1836, 0.2503, 0.3851", \
-            "0.2039, 0.2192, 0.2553, 0.3228, 0.458", \
-            "0.3352, 0.355, 0.4009, 0.4755, 0.6134", \
-            "0.4349, 0.4576, 0.5125, 0.599, 0.7431" \
+            "0.09888, 0.1127, 0.1451, 0.2095, 0.3429", \
+            "0.1202, 0.1337, 0.1663, 0.231, 0.3647", \
+            "0.1705, 0.1853, 0.22, 0.286, 0.4201", \
+            "0.2761, 0.2947, 0.3374, 0.4099, 0.5458", \
+            "0.358, 0.3793, 0.4297, 0.5108, 0.652" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02975, 0.03973, 0.0693, 0.1448, 0.3223", \
-            "0.02984, 0.03972, 0.06962, 0.1453, 0.3227", \
-            "0.03916, 0.04812, 0.07575, 0.148, 0.3234", \
-            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326", \
-            "0.09467, 0.105, 0.1355, 0.1954, 0.3482" \
+            "0.02439, 0.03367, 0.0626, 0.1391, 0.3187", \
+            "0.02443, 0.03377, 0.06274, 0.1393, 0.3189", \
+            "0.03031, 0.03946, 0.0674, 0.1418, 0.3197", \
+            "0.04974, 0.05937, 0.08667, 0.1551, 0.3264", \
+            "0.06866, 0.0789, 0.108, 0.1735, 0.3386" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08766, 0.101, 0.1348, 0.208, 0.3658", \
-            "0.1123, 0.1257, 0.1595, 0.2327, 0.391", \
-            "0.1691, 0.184, 0.2199, 0.294, 0.4526", \
-            "0.2868, 0.3064, 0.352, 0.4314, 0.5902", \
-            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078" \
+            "0.0622, 0.07491, 0.1072, 0.1792, 0.3368", \
+            "0.09003, 0.1026, 0.1348, 0.2069, 0.3642", \
+            "0.1417, 0.1576, 0.1932, 0.2663, 0.4243", \
+            "0.2356, 0.2572, 0.3066, 0.3861, 0.5437", \
+            "0.3036, 0.3281, 0.3887, 0.4819, 0.6435" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02363, 0.03387, 0.069, 0.1673, 0.3964", \
-            "0.02366, 0.03401, 0.0692, 0.1675, 0.3968", \
-            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967", \
-            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012", \
-            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108" \
+            "0.02018, 0.03016, 0.06547, 0.1648, 0.3944", \
+            "0.02107, 0.03074, 0.06578, 0.165, 0.3948", \
+            "0.03324, 0.04253, 0.07277, 0.1674, 0.395", \
+            "0.0611, 0.07272, 0.1026, 0.1816, 0.4", \
+            "0.08632, 0.09921, 0.135, 0.2075, 0.413" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.111, 0.1254, 0.1596, 0.2258, 0.3603", \
-            "0.1324, 0.1466, 0.181, 0.2475, 0.382", \
-            "0.1856, 0.2009, 0.2371, 0.305, 0.4397", \
-            "0.2982, 0.3171, 0.3614, 0.4362, 0.5735", \
-            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852" \
+            "0.0764, 0.09007, 0.1225, 0.1868, 0.3198", \
+            "0.1026, 0.116, 0.1482, 0.2125, 0.3458", \
+            "0.1561, 0.1719, 0.2075, 0.2739, 0.4078", \
+            "0.2564, 0.2773, 0.3246, 0.3986, 0.5338", \
+            "0.3359, 0.3598, 0.4169, 0.5038, 0.645" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02807, 0.03761, 0.06696, 0.1431, 0.3217", \
-            "0.02809, 0.03768, 0.06713, 0.1434, 0.3222", \
-            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225", \
-            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308", \
-            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434" \
+            "0.02377, 0.03306, 0.06223, 0.1389, 0.3187", \
+            "0.02351, 0.03299, 0.06227, 0.139, 0.3188", \
+            "0.0353, 0.0439, 0.07007, 0.1431, 0.3199", \
+            "0.06205, 0.07233, 0.09828, 0.1603, 0.3279", \
+            "0.08667, 0.09832, 0.1283, 0.1866, 0.3436" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994", \
-            "0.1497, 0.1631, 0.197, 0.2705, 0.4286", \
-            "0.1956, 0.2091, 0.243, 0.3164, 0.4757", \
-            "0.2772, 0.291, 0.3252, 0.3988, 0.5575", \
-            "0.3346, 0.349, 0.3842, 0.4579, 0.6167" \
+            "0.09376, 0.1065, 0.1388, 0.2109, 0.3688", \
+            "0.1217, 0.1344, 0.1668, 0.2394, 0.3973", \
+            "0.1627, 0.1754, 0.2076, 0.2796, 0.4388", \
+            "0.2367, 0.25, 0.2829, 0.3555, 0.5143", \
+            "0.289, 0.3034, 0.3376, 0.4111, 0.5704" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02372, 0.034, 0.06909, 0.1674, 0.3964", \
-            "0.02379, 0.03407, 0.06924, 0.1676, 0.3966", \
-            "0.02399, 0.03427, 0.06924, 0.1674, 0.3967", \
-            "0.02559, 0.03576, 0.07028, 0.1679, 0.3965", \
-            "0.0282, 0.03833, 0.07207, 0.1686, 0.3969" \
+            "0.02067, 0.03065, 0.06584, 0.1649, 0.3945", \
+            "0.0207, 0.03073, 0.06601, 0.1651, 0.3947", \
+            "0.02064, 0.03065, 0.06572, 0.1647, 0.3949", \
+            "0.02337, 0.03309, 0.06721, 0.1656, 0.3947", \
+            "0.02751, 0.03714, 0.06996, 0.1675, 0.3959" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882", \
-            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173", \
-            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636", \
-            "0.3023, 0.3166, 0.3511, 0.4178, 0.5523", \
-            "0.371, 0.3858, 0.421, 0.4881, 0.6228" \
+            "0.1114, 0.125, 0.1575, 0.2219, 0.3549", \
+            "0.1366, 0.1502, 0.1828, 0.2476, 0.3802", \
+            "0.1756, 0.1891, 0.2213, 0.2856, 0.4198", \
+            "0.2538, 0.2674, 0.3002, 0.365, 0.4993", \
+            "0.3144, 0.3287, 0.3624, 0.4283, 0.5645" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217", \
-            "0.02815, 0.03775, 0.06723, 0.1432, 0.3221", \
-            "0.02811, 0.03762, 0.06707, 0.1433, 0.3221", \
-            "0.02904, 0.03851, 0.06783, 0.1436, 0.3216", \
-            "0.03129, 0.04065, 0.06949, 0.1446, 0.3223" \
+            "0.02439, 0.03367, 0.06262, 0.1391, 0.3188", \
+            "0.02441, 0.03373, 0.0627, 0.1392, 0.3192", \
+            "0.02391, 0.03327, 0.06225, 0.1388, 0.3191", \
+            "0.02554, 0.03476, 0.0635, 0.1398, 0.3189", \
+            "0.02918, 0.03813, 0.06599, 0.1422, 0.3225" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994", \
-            "0.1497, 0.1631, 0.197, 0.2705, 0.4286", \
-            "0.1956, 0.2091, 0.243, 0.3164, 0.4757", \
-            "0.2868, 0.3064, 0.352, 0.4314, 0.5902", \
-            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078" \
+            "0.09376, 0.1065, 0.1388, 0.2109, 0.3688", \
+            "0.1217, 0.1344, 0.1668, 0.2394, 0.3973", \
+            "0.1627, 0.1754, 0.2076, 0.2796, 0.4388", \
+            "0.2367, 0.2572, 0.3066, 0.3861, 0.5437", \
+            "0.3036, 0.3281, 0.3887, 0.4819, 0.6435" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02372, 0.034, 0.06909, 0.1674, 0.3964", \
-            "0.02379, 0.03407, 0.06924, 0.1676, 0.3968", \
-            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967", \
-            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012", \
-            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108" \
+            "0.02067, 0.03065, 0.06584, 0.1649, 0.3945", \
+            "0.02107, 0.03074, 0.06601, 0.1651, 0.3948", \
+            "0.03324, 0.04253, 0.07277, 0.1674, 0.395", \
+            "0.0611, 0.07272, 0.1026, 0.1816, 0.4", \
+            "0.08632, 0.09921, 0.135, 0.2075, 0.413" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882", \
-            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173", \
-            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636", \
-            "0.3023, 0.3171, 0.3614, 0.4362, 0.5735", \
-            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852" \
+            "0.1114, 0.125, 0.1575, 0.2219, 0.3549", \
+            "0.1366, 0.1502, 0.1828, 0.2476, 0.3802", \
+            "0.1756, 0.1891, 0.2213, 0.2856, 0.4198", \
+            "0.2564, 0.2773, 0.3246, 0.3986, 0.5338", \
+            "0.3359, 0.3598, 0.4169, 0.5038, 0.645" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217", \
-            "0.02815, 0.03775, 0.06723, 0.1434, 0.3222", \
-            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225", \
-            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308", \
-            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434" \
+            "0.02439, 0.03367, 0.06262, 0.1391, 0.3188", \
+            "0.02441, 0.03373, 0.0627, 0.1392, 0.3192", \
+            "0.0353, 0.0439, 0.07007, 0.1431, 0.3199", \
+            "0.06205, 0.07233, 0.09828, 0.1603, 0.3279", \
+            "0.08667, 0.09832, 0.1283, 0.1866, 0.3436" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01404, 0.0141, 0.0147, 0.01524, 0.0156", \
-            "0.01372, 0.01366, 0.01406, 0.01468, 0.01487", \
-            "0.01571, 0.01498, 0.01475, 0.01505, 0.0156", \
-            "0.0266, 0.02432, 0.02229, 0.02153, 0.02149", \
-            "0.04153, 0.03827, 0.03433, 0.03242, 0.03167" \
+            "0.01408, 0.01416, 0.01466, 0.01505, 0.01536", \
+            "0.014, 0.01398, 0.01446, 0.01478, 0.01485", \
+            "0.01531, 0.01486, 0.01483, 0.01517, 0.01557", \
+            "0.02457, 0.02287, 0.0216, 0.02119, 0.02126", \
+            "0.03784, 0.03516, 0.03254, 0.03133, 0.03096" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02507, 0.02502, 0.02544, 0.02606, 0.02629", \
-            "0.02492, 0.02455, 0.02494, 0.02555, 0.02581", \
-            "0.02716, 0.02611, 0.02578, 0.02615, 0.02659", \
-            "0.03853, 0.03596, 0.03349, 0.03282, 0.03289", \
-            "0.05343, 0.05002, 0.04547, 0.04359, 0.04305" \
+            "0.02026, 0.0201, 0.02055, 0.02061, 0.0211", \
+            "0.02011, 0.01984, 0.02026, 0.0208, 0.02098", \
+            "0.02168, 0.0209, 0.02086, 0.02128, 0.0217", \
+            "0.03116, 0.02921, 0.02777, 0.02752, 0.02769", \
+            "0.04432, 0.04151, 0.03858, 0.03755, 0.03738" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01364, 0.01368, 0.01427, 0.01483, 0.01519", \
-            "0.01331, 0.01326, 0.01365, 0.01426, 0.01446", \
-            "0.01529, 0.01457, 0.01433, 0.01463, 0.01517", \
-            "0.02618, 0.0239, 0.02187, 0.0211, 0.02106", \
-            "0.04111, 0.03784, 0.0339, 0.03199, 0.03124" \
+            "0.01144, 0.01154, 0.01204, 0.01245, 0.01271", \
+            "0.01132, 0.0113, 0.01164, 0.0121, 0.01215", \
+            "0.0126, 0.01215, 0.01212, 0.01246, 0.0128", \
+            "0.02186, 0.02016, 0.01888, 0.01848, 0.01854", \
+            "0.03513, 0.03245, 0.02982, 0.02862, 0.02825" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02548, 0.02545, 0.0259, 0.02648, 0.02695", \
-            "0.02535, 0.02496, 0.02537, 0.02598, 0.02627", \
-            "0.02759, 0.02654, 0.02621, 0.02659, 0.02706", \
-            "0.03898, 0.0364, 0.03393, 0.03326, 0.03333", \
-            "0.05385, 0.05046, 0.04591, 0.04403, 0.0435" \
+            "0.02293, 0.02281, 0.02315, 0.02369, 0.02377", \
+            "0.02274, 0.02249, 0.0229, 0.02342, 0.02338", \
+            "0.02425, 0.02352, 0.02346, 0.02388, 0.02429", \
+            "0.03372, 0.03176, 0.03033, 0.0301, 0.03029", \
+            "0.04686, 0.04405, 0.04111, 0.04012, 0.03996" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01413, 0.01423, 0.01478, 0.01539, 0.01565", \
-            "0.01338, 0.01334, 0.01386, 0.01444, 0.0144", \
-            "0.01591, 0.01543, 0.01542, 0.01584, 0.0164", \
-            "0.03364, 0.03185, 0.03047, 0.03008, 0.03017", \
-            "0.05968, 0.05689, 0.05401, 0.05274, 0.05239" \
+            "0.01033, 0.01055, 0.01118, 0.01149, 0.01191", \
+            "0.01026, 0.01023, 0.01064, 0.01118, 0.0113", \
+            "0.01425, 0.0135, 0.01329, 0.01356, 0.01406", \
+            "0.03434, 0.032, 0.03008, 0.02946, 0.02945", \
+            "0.06196, 0.05865, 0.05482, 0.05317, 0.05259" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04102, 0.0409, 0.0414, 0.04185, 0.04295", \
-            "0.04048, 0.0401, 0.04061, 0.04128, 0.04163", \
-            "0.04343, 0.04261, 0.04251, 0.0431, 0.04344", \
-            "0.06168, 0.0596, 0.05799, 0.05776, 0.05801", \
-            "0.08775, 0.08478, 0.08154, 0.08041, 0.08027" \
+            "0.0258, 0.02568, 0.02629, 0.02638, 0.02666", \
+            "0.0257, 0.02551, 0.02597, 0.02663, 0.02644", \
+            "0.03017, 0.02914, 0.02891, 0.02929, 0.02984", \
+            "0.05049, 0.04799, 0.04581, 0.04535, 0.04542", \
+            "0.07797, 0.07473, 0.07052, 0.06899, 0.06862" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03413, 0.03455, 0.03444, 0.03557, 0.03822", \
-            "0.03408, 0.03404, 0.03462, 0.03523, 0.0371", \
-            "0.03556, 0.03546, 0.036, 0.03663, 0.03701", \
-            "0.04445, 0.04428, 0.04458, 0.04516, 0.04543", \
-            "0.05764, 0.05728, 0.05738, 0.05787, 0.05837" \
+            "0.02727, 0.0273, 0.02767, 0.02812, 0.03141", \
+            "0.02752, 0.02749, 0.02797, 0.02842, 0.02754", \
+            "0.02933, 0.02932, 0.02974, 0.03021, 0.03059", \
+            "0.03835, 0.03818, 0.03845, 0.03893, 0.03934", \
+            "0.05109, 0.05066, 0.05065, 0.05103, 0.05149" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02222, 0.02244, 0.02271, 0.02356, 0.0239", \
-            "0.02202, 0.02169, 0.02214, 0.02269, 0.02296", \
-            "0.02315, 0.0228, 0.02326, 0.0239, 0.02414", \
-            "0.03166, 0.03119, 0.03148, 0.0321, 0.03251", \
-            "0.04468, 0.04404, 0.04412, 0.04468, 0.04511" \
+            "0.01822, 0.01816, 0.01854, 0.01898, 0.0193", \
+            "0.01801, 0.01779, 0.0182, 0.01874, 0.01857", \
+            "0.01927, 0.01907, 0.01953, 0.02007, 0.02057", \
+            "0.02828, 0.0279, 0.02813, 0.02865, 0.02906", \
+            "0.04229, 0.04163, 0.04165, 0.04209, 0.04248" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02413, 0.02439, 0.02461, 0.02548, 0.02693", \
-            "0.02373, 0.02369, 0.02424, 0.02484, 0.02575", \
-            "0.02574, 0.02545, 0.02571, 0.02623, 0.0267", \
-            "0.03905, 0.03806, 0.03752, 0.03762, 0.0378", \
-            "0.05866, 0.05708, 0.0557, 0.0553, 0.05538" \
+            "0.0188, 0.01893, 0.01943, 0.0198, 0.02166", \
+            "0.01889, 0.01886, 0.0193, 0.0198, 0.01942", \
+            "0.02179, 0.02141, 0.02151, 0.02188, 0.02233", \
+            "0.03634, 0.03509, 0.03426, 0.0342, 0.0344", \
+            "0.05653, 0.05465, 0.05273, 0.0521, 0.05204" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03162, 0.03167, 0.03206, 0.03271, 0.03343", \
-            "0.03125, 0.03089, 0.03138, 0.03198, 0.03229", \
-            "0.03329, 0.03271, 0.03288, 0.0335, 0.03379", \
-            "0.04667, 0.0454, 0.04474, 0.04493, 0.04526", \
-            "0.06622, 0.06441, 0.06283, 0.06255, 0.06269" \
+            "0.02201, 0.02192, 0.02241, 0.02268, 0.02298", \
+            "0.02186, 0.02165, 0.02209, 0.02269, 0.02251", \
+            "0.02472, 0.0241, 0.02422, 0.02468, 0.0252", \
+            "0.03939, 0.03794, 0.03697, 0.037, 0.03724", \
+            "0.06013, 0.05818, 0.05608, 0.05554, 0.05555" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00378;
-      rise_capacitance : 0.003775;
-      rise_capacitance_range (0.002856, 0.004672);
-      fall_capacitance : 0.003784;
-      fall_capacitance_range (0.002834, 0.004673);
+      capacitance : 0.003545;
+      rise_capacitance : 0.003577;
+      rise_capacitance_range (0.003238, 0.003912);
+      fall_capacitance : 0.003512;
+      fall_capacitance_range (0.00317, 0.003853);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00189");
+          values ("-0.002229");
         }
         fall_power (scalar) {
-          values ("0.002114");
+          values ("0.002258");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003777;
-      rise_capacitance_range (0.002855, 0.004676);
-      fall_capacitance : 0.003786;
-      fall_capacitance_range (0.002834, 0.004676);
+      capacitance : 0.003419;
+      rise_capacitance : 0.003452;
+      rise_capacitance_range (0.003065, 0.003835);
+      fall_capacitance : 0.003387;
+      fall_capacitance_range (0.002997, 0.003776);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002682");
+          values ("-0.002898");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002917");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01118;
-      rise_capacitance : 0.0112;
-      rise_capacitance_range (0.01061, 0.0121);
-      fall_capacitance : 0.01115;
-      fall_capacitance_range (0.01054, 0.01204);
+      capacitance : 0.00728;
+      rise_capacitance : 0.007246;
+      rise_capacitance_range (0.005781, 0.008702);
+      fall_capacitance : 0.007315;
+      fall_capacitance_range (0.00596, 0.008703);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002522");
+          values ("-0.001276");
         }
         fall_power (scalar) {
-          values ("0.01676");
+          values ("0.01122");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 21.7728;
-    cell_leakage_power : 1308;
+    area : 18.144;
+    cell_leakage_power : 1320;
     leakage_power () {
-      value : 1208;
+      value : 1194;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1475;
+      value : 1456;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1270;
+      value : 1266;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1530;
+      value : 1502;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1263;
+      value : 1243;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1537;
+      value : 1528;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 956.6;
+      value : 1057;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1223;
+      value : 1315;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2032, 0.2345, 0.3139, 0.4915, 0.8817", \
-            "0.233, 0.2644, 0.3438, 0.5216, 0.9114", \
-            "0.3269, 0.3581, 0.4373, 0.6154, 1.006", \
-            "0.5887, 0.632, 0.7236, 0.904, 1.294", \
-            "0.7893, 0.8443, 0.957, 1.144, 1.532" \
+            "0.1777, 0.2072, 0.2833, 0.4592, 0.8488", \
+            "0.2087, 0.2383, 0.3146, 0.4908, 0.8801", \
+            "0.296, 0.3256, 0.4018, 0.5782, 0.9677", \
+            "0.5317, 0.5711, 0.6577, 0.8365, 1.226", \
+            "0.7218, 0.7716, 0.8743, 1.059, 1.447" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05996, 0.08244, 0.1647, 0.4019, 0.9558", \
-            "0.06011, 0.08268, 0.165, 0.4023, 0.9557", \
-            "0.06161, 0.08381, 0.1656, 0.4024, 0.9557", \
-            "0.1119, 0.132, 0.1952, 0.4132, 0.9579", \
-            "0.1599, 0.1841, 0.2424, 0.4342, 0.9649" \
+            "0.0471, 0.06996, 0.1548, 0.396, 0.9508", \
+            "0.04727, 0.07001, 0.155, 0.3964, 0.9509", \
+            "0.04858, 0.07096, 0.1554, 0.3962, 0.9508", \
+            "0.07776, 0.09896, 0.1733, 0.4023, 0.9522", \
+            "0.1104, 0.1343, 0.2022, 0.4152, 0.9568" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2657, 0.3008, 0.3835, 0.5487, 0.8852", \
-            "0.2917, 0.3268, 0.4095, 0.5744, 0.9106", \
-            "0.3797, 0.4147, 0.4973, 0.6631, 0.9993", \
-            "0.6529, 0.6962, 0.7892, 0.9598, 1.298", \
-            "0.8588, 0.9118, 1.022, 1.204, 1.545" \
+            "0.2236, 0.2605, 0.3382, 0.4963, 0.8299", \
+            "0.257, 0.2901, 0.3685, 0.5271, 0.8607", \
+            "0.3374, 0.3704, 0.4487, 0.6078, 0.9414", \
+            "0.5626, 0.6031, 0.6915, 0.8562, 1.191", \
+            "0.7419, 0.7908, 0.8931, 1.066, 1.402" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07322, 0.09699, 0.1662, 0.3489, 0.7804", \
-            "0.07355, 0.09648, 0.1667, 0.3492, 0.7804", \
-            "0.07401, 0.09706, 0.167, 0.3495, 0.7804", \
-            "0.1194, 0.1392, 0.197, 0.3661, 0.7857", \
-            "0.168, 0.1899, 0.2443, 0.3941, 0.7999" \
+            "0.05807, 0.07963, 0.1489, 0.3351, 0.7721", \
+            "0.05812, 0.0797, 0.1491, 0.3355, 0.7723", \
+            "0.05851, 0.08009, 0.1494, 0.3356, 0.7723", \
+            "0.08551, 0.1063, 0.1701, 0.3465, 0.7756", \
+            "0.1172, 0.1394, 0.2, 0.365, 0.7841" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2028, 0.234, 0.3133, 0.4909, 0.8811", \
-            "0.2324, 0.2637, 0.343, 0.5207, 0.9106", \
-            "0.3266, 0.3577, 0.4368, 0.6148, 1.005", \
-            "0.5885, 0.6318, 0.7234, 0.9038, 1.293", \
-            "0.7891, 0.8441, 0.9568, 1.144, 1.532" \
+            "0.1738, 0.2031, 0.2789, 0.4546, 0.8442", \
+            "0.2059, 0.2352, 0.3111, 0.4871, 0.8764", \
+            "0.2949, 0.3243, 0.4001, 0.5764, 0.9659", \
+            "0.532, 0.5713, 0.6577, 0.8365, 1.226", \
+            "0.7222, 0.772, 0.8747, 1.059, 1.447" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05985, 0.08234, 0.1646, 0.4019, 0.9557", \
-            "0.06002, 0.08237, 0.1649, 0.4023, 0.9557", \
-            "0.06156, 0.08373, 0.1655, 0.4024, 0.9557", \
-            "0.1119, 0.132, 0.1952, 0.4132, 0.9579", \
-            "0.1599, 0.1841, 0.2424, 0.4342, 0.9649" \
+            "0.04628, 0.06919, 0.1543, 0.3959, 0.9508", \
+            "0.04645, 0.06923, 0.1546, 0.3963, 0.9509", \
+            "0.04799, 0.07031, 0.155, 0.3961, 0.9508", \
+            "0.07765, 0.09883, 0.173, 0.4024, 0.9524", \
+            "0.1104, 0.1343, 0.202, 0.4152, 0.957" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2656, 0.3007, 0.3835, 0.5484, 0.8848", \
-            "0.2919, 0.327, 0.4098, 0.5744, 0.9106", \
-            "0.3798, 0.4149, 0.4975, 0.6631, 0.9994", \
-            "0.6531, 0.6964, 0.7894, 0.9599, 1.298", \
-            "0.859, 0.912, 1.023, 1.204, 1.545" \
+            "0.2298, 0.2665, 0.3442, 0.5024, 0.8359", \
+            "0.2616, 0.2949, 0.3734, 0.5321, 0.8656", \
+            "0.3408, 0.3739, 0.4523, 0.6114, 0.9451", \
+            "0.5646, 0.6051, 0.6937, 0.8585, 1.193", \
+            "0.7436, 0.7924, 0.8947, 1.068, 1.404" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0733, 0.09704, 0.1662, 0.3489, 0.7804", \
-            "0.07362, 0.09654, 0.1667, 0.3492, 0.7804", \
-            "0.07407, 0.09712, 0.167, 0.3495, 0.7804", \
-            "0.1194, 0.1392, 0.197, 0.3661, 0.7856", \
-            "0.168, 0.1899, 0.2443, 0.3941, 0.7999" \
+            "0.05826, 0.07984, 0.1491, 0.3352, 0.7721", \
+            "0.05831, 0.07992, 0.1494, 0.3357, 0.7723", \
+            "0.05867, 0.08034, 0.1498, 0.3357, 0.7723", \
+            "0.0855, 0.1063, 0.1703, 0.347, 0.776", \
+            "0.1171, 0.1394, 0.2, 0.3652, 0.7847" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2048, 0.236, 0.3153, 0.4928, 0.8831", \
-            "0.2365, 0.2678, 0.3472, 0.5251, 0.9149", \
-            "0.326, 0.3573, 0.4365, 0.6147, 1.005", \
-            "0.5823, 0.6226, 0.7122, 0.8935, 1.283", \
-            "0.7932, 0.8437, 0.9499, 1.138, 1.527" \
+            "0.1435, 0.1729, 0.2488, 0.4246, 0.8138", \
+            "0.1732, 0.2026, 0.2784, 0.4544, 0.8438", \
+            "0.2638, 0.2942, 0.3702, 0.5465, 0.936", \
+            "0.4655, 0.5119, 0.6051, 0.7836, 1.173", \
+            "0.6146, 0.6733, 0.7907, 0.9774, 1.364" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05465, 0.07782, 0.1622, 0.4017, 0.9557", \
-            "0.05474, 0.07805, 0.1626, 0.4018, 0.9556", \
-            "0.0554, 0.07841, 0.1625, 0.402, 0.9556", \
-            "0.08586, 0.1074, 0.1821, 0.4093, 0.9574", \
-            "0.1217, 0.1454, 0.2137, 0.4238, 0.9631" \
+            "0.04591, 0.06878, 0.1541, 0.3959, 0.9506", \
+            "0.04597, 0.06893, 0.1544, 0.3962, 0.9508", \
+            "0.05294, 0.07322, 0.1556, 0.3962, 0.9508", \
+            "0.1008, 0.1216, 0.1855, 0.4061, 0.9537", \
+            "0.1427, 0.1693, 0.2305, 0.4245, 0.9594" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2661, 0.302, 0.3843, 0.5465, 0.8819", \
-            "0.2954, 0.3306, 0.4137, 0.5766, 0.9117", \
-            "0.375, 0.4101, 0.4931, 0.6564, 0.9917", \
-            "0.6143, 0.656, 0.7486, 0.9181, 1.255", \
-            "0.8091, 0.8588, 0.9654, 1.144, 1.484" \
+            "0.1825, 0.2162, 0.2936, 0.4511, 0.7841", \
+            "0.2113, 0.244, 0.3212, 0.4783, 0.8109", \
+            "0.3011, 0.3337, 0.411, 0.569, 0.9017", \
+            "0.5125, 0.558, 0.6509, 0.8155, 1.15", \
+            "0.6665, 0.7224, 0.8353, 1.01, 1.344" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06817, 0.09039, 0.1604, 0.3452, 0.7798", \
-            "0.06825, 0.0905, 0.1608, 0.3455, 0.7798", \
-            "0.06836, 0.09061, 0.1608, 0.3457, 0.7799", \
-            "0.09545, 0.1169, 0.182, 0.3581, 0.7841", \
-            "0.1298, 0.1523, 0.2143, 0.379, 0.7949" \
+            "0.05645, 0.07807, 0.1477, 0.3345, 0.7721", \
+            "0.05645, 0.07806, 0.1478, 0.3345, 0.7715", \
+            "0.05933, 0.07978, 0.1486, 0.3345, 0.7714", \
+            "0.1067, 0.1261, 0.1818, 0.3515, 0.7775", \
+            "0.1483, 0.1719, 0.2254, 0.3751, 0.7878" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2881, 0.3217, 0.4005, 0.5785, 0.9693", \
-            "0.3225, 0.354, 0.4338, 0.613, 1.003", \
-            "0.4175, 0.449, 0.5288, 0.7077, 1.098", \
-            "0.6157, 0.6474, 0.7271, 0.9056, 1.296", \
-            "0.7622, 0.7944, 0.8745, 1.053, 1.443" \
+            "0.2181, 0.2479, 0.3237, 0.4995, 0.89", \
+            "0.2543, 0.2839, 0.36, 0.5356, 0.9251", \
+            "0.3412, 0.3709, 0.4472, 0.6242, 1.014", \
+            "0.5112, 0.5411, 0.6175, 0.7938, 1.183", \
+            "0.6372, 0.6684, 0.7457, 0.9224, 1.311" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05492, 0.07812, 0.1623, 0.4017, 0.9556", \
-            "0.05513, 0.07835, 0.1627, 0.402, 0.9556", \
-            "0.05512, 0.07838, 0.1628, 0.4021, 0.9556", \
-            "0.05615, 0.07924, 0.1632, 0.4014, 0.9554", \
-            "0.05848, 0.08116, 0.1642, 0.4021, 0.955" \
+            "0.04713, 0.07001, 0.1548, 0.396, 0.9507", \
+            "0.04721, 0.07018, 0.155, 0.3962, 0.9509", \
+            "0.04742, 0.07018, 0.1551, 0.3964, 0.9508", \
+            "0.04898, 0.07148, 0.1554, 0.3956, 0.9503", \
+            "0.05362, 0.07512, 0.1574, 0.3965, 0.9498" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3346, 0.3696, 0.4523, 0.6147, 0.951", \
-            "0.3689, 0.4041, 0.4873, 0.6508, 0.9855", \
-            "0.4606, 0.4957, 0.5788, 0.7421, 1.077", \
-            "0.6577, 0.6929, 0.7756, 0.9383, 1.273", \
-            "0.8129, 0.8482, 0.9312, 1.094, 1.429" \
+            "0.2633, 0.2963, 0.3743, 0.5325, 0.867", \
+            "0.2984, 0.3316, 0.4095, 0.5665, 0.8996", \
+            "0.376, 0.4092, 0.4875, 0.6465, 0.9797", \
+            "0.5416, 0.5746, 0.6526, 0.8108, 1.143", \
+            "0.6749, 0.7083, 0.7869, 0.9457, 1.278" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06824, 0.09047, 0.1605, 0.3452, 0.7797", \
-            "0.06838, 0.09065, 0.1608, 0.3457, 0.7798", \
-            "0.0684, 0.09068, 0.161, 0.3459, 0.78", \
-            "0.06851, 0.09071, 0.1607, 0.3447, 0.7794", \
-            "0.06956, 0.09169, 0.1616, 0.3454, 0.7788" \
+            "0.05825, 0.07985, 0.1491, 0.3352, 0.7723", \
+            "0.05834, 0.07996, 0.1495, 0.3357, 0.7722", \
+            "0.05832, 0.07991, 0.1494, 0.3355, 0.7723", \
+            "0.05829, 0.07988, 0.1491, 0.3341, 0.7712", \
+            "0.06068, 0.08194, 0.1506, 0.3353, 0.7706" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2881, 0.3217, 0.4005, 0.5785, 0.9693", \
-            "0.3225, 0.354, 0.4338, 0.613, 1.003", \
-            "0.4175, 0.449, 0.5288, 0.7077, 1.098", \
-            "0.6157, 0.6474, 0.7271, 0.9056, 1.296", \
-            "0.7932, 0.8437, 0.9499, 1.138, 1.527" \
+            "0.2181, 0.2479, 0.3237, 0.4995, 0.89", \
+            "0.2543, 0.2839, 0.36, 0.5356, 0.9251", \
+            "0.3412, 0.3709, 0.4472, 0.6242, 1.014", \
+            "0.5112, 0.5411, 0.6175, 0.7938, 1.183", \
+            "0.6372, 0.6733, 0.7907, 0.9774, 1.364" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05492, 0.07812, 0.1623, 0.4017, 0.9557", \
-            "0.05513, 0.07835, 0.1627, 0.402, 0.9556", \
-            "0.0554, 0.07841, 0.1628, 0.4021, 0.9556", \
-            "0.08586, 0.1074, 0.1821, 0.4093, 0.9574", \
-            "0.1217, 0.1454, 0.2137, 0.4238, 0.9631" \
+            "0.04713, 0.07001, 0.1548, 0.396, 0.9507", \
+            "0.04721, 0.07018, 0.155, 0.3962, 0.9509", \
+            "0.05294, 0.07322, 0.1556, 0.3964, 0.9508", \
+            "0.1008, 0.1216, 0.1855, 0.4061, 0.9537", \
+            "0.1427, 0.1693, 0.2305, 0.4245, 0.9594" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3346, 0.3696, 0.4523, 0.6147, 0.951", \
-            "0.3689, 0.4041, 0.4873, 0.6508, 0.9855", \
-            "0.4606, 0.4957, 0.5788, 0.7421, 1.077", \
-            "0.6577, 0.6929, 0.7756, 0.9383, 1.273", \
-            "0.8129, 0.8588, 0.9654, 1.144, 1.484" \
+            "0.2633, 0.2963, 0.3743, 0.5325, 0.867", \
+            "0.2984, 0.3316, 0.4095, 0.5665, 0.8996", \
+            "0.376, 0.4092, 0.4875, 0.6465, 0.9797", \
+            "0.5416, 0.5746, 0.6526, 0.8155, 1.15", \
+            "0.6749, 0.7224, 0.8353, 1.01, 1.344" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06824, 0.09047, 0.1605, 0.3452, 0.7798", \
-            "0.06838, 0.09065, 0.1608, 0.3457, 0.7798", \
-            "0.0684, 0.09068, 0.161, 0.3459, 0.78", \
-            "0.09545, 0.1169, 0.182, 0.3581, 0.7841", \
-            "0.1298, 0.1523, 0.2143, 0.379, 0.7949" \
+            "0.05825, 0.07985, 0.1491, 0.3352, 0.7723", \
+            "0.05834, 0.07996, 0.1495, 0.3357, 0.7722", \
+            "0.05933, 0.07991, 0.1494, 0.3355, 0.7723", \
+            "0.1067, 0.1261, 0.1818, 0.3515, 0.7775", \
+            "0.1483, 0.1719, 0.2254, 0.3751, 0.7878" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008914, 0.009161, 0.009627, 0.01002, 0.01022", \
-            "0.008743, 0.008946, 0.009423, 0.009769, 0.00993", \
-            "0.008548, 0.008673, 0.00903, 0.009393, 0.00964", \
-            "0.009487, 0.009291, 0.009332, 0.009592, 0.009879", \
-            "0.0114, 0.01085, 0.01058, 0.01067, 0.01089" \
+            "0.007975, 0.009021, 0.009394, 0.00969, 0.009823", \
+            "0.008733, 0.008914, 0.009324, 0.009534, 0.009655", \
+            "0.008663, 0.008787, 0.009099, 0.009389, 0.009565", \
+            "0.009209, 0.009117, 0.009215, 0.009463, 0.009694", \
+            "0.01059, 0.01025, 0.01013, 0.01026, 0.01046" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01521, 0.01586, 0.0163, 0.01674, 0.01683", \
-            "0.01536, 0.01555, 0.01606, 0.0165, 0.01649", \
-            "0.01525, 0.01535, 0.01574, 0.01614, 0.01639", \
-            "0.0164, 0.01609, 0.01608, 0.01637, 0.01668", \
-            "0.01841, 0.01771, 0.01731, 0.01739, 0.01764" \
+            "0.007929, 0.01251, 0.01291, 0.01293, 0.01262", \
+            "0.01222, 0.01239, 0.01284, 0.01313, 0.01325", \
+            "0.01221, 0.01231, 0.01267, 0.01304, 0.01321", \
+            "0.01287, 0.0127, 0.0128, 0.0131, 0.01336", \
+            "0.01434, 0.01389, 0.01372, 0.01388, 0.01412" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008668, 0.008895, 0.009368, 0.00976, 0.009949", \
-            "0.008484, 0.008688, 0.009162, 0.009507, 0.009659", \
-            "0.00829, 0.008414, 0.008765, 0.009123, 0.009363", \
-            "0.009224, 0.009026, 0.009065, 0.00932, 0.0096", \
-            "0.01113, 0.01058, 0.01031, 0.01039, 0.01061" \
+            "0.006735, 0.007482, 0.007863, 0.008134, 0.008238", \
+            "0.007161, 0.007347, 0.007771, 0.00797, 0.008073", \
+            "0.007059, 0.007184, 0.007497, 0.007793, 0.007959", \
+            "0.007582, 0.00749, 0.007587, 0.007834, 0.008061", \
+            "0.008963, 0.008618, 0.008503, 0.008623, 0.008825" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01545, 0.01616, 0.0166, 0.01702, 0.01713", \
-            "0.01563, 0.01582, 0.01634, 0.01677, 0.0168", \
-            "0.01554, 0.01562, 0.01602, 0.01643, 0.01668", \
-            "0.01668, 0.01637, 0.01636, 0.01666, 0.01697", \
-            "0.01869, 0.018, 0.0176, 0.01768, 0.01793" \
+            "0.008776, 0.01423, 0.01452, 0.01491, 0.0145", \
+            "0.0138, 0.014, 0.01444, 0.01472, 0.01489", \
+            "0.01377, 0.01387, 0.01425, 0.01461, 0.01479", \
+            "0.0144, 0.01424, 0.01435, 0.01466, 0.01493", \
+            "0.01588, 0.01543, 0.01527, 0.01544, 0.01569" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.009472, 0.009708, 0.01017, 0.01059, 0.01075", \
-            "0.00883, 0.009015, 0.00949, 0.00972, 0.009881", \
-            "0.00846, 0.008607, 0.00899, 0.009423, 0.009651", \
-            "0.009668, 0.009586, 0.00972, 0.01003, 0.01033", \
-            "0.01249, 0.01214, 0.012, 0.0122, 0.01245" \
+            "0.006748, 0.007278, 0.007699, 0.007985, 0.008018", \
+            "0.006494, 0.006725, 0.007143, 0.007356, 0.007451", \
+            "0.006431, 0.006536, 0.006851, 0.007169, 0.007351", \
+            "0.008505, 0.008283, 0.008313, 0.008538, 0.008761", \
+            "0.01208, 0.0115, 0.01125, 0.01133, 0.01152" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02569, 0.02627, 0.02666, 0.02701, 0.02554", \
-            "0.0254, 0.02549, 0.02603, 0.0261, 0.02682", \
-            "0.02516, 0.02528, 0.02572, 0.02618, 0.02642", \
-            "0.02646, 0.0263, 0.02644, 0.02682, 0.02715", \
-            "0.02933, 0.02886, 0.02872, 0.02891, 0.02922" \
+            "0.01415, 0.01653, 0.01697, 0.01741, 0.0175", \
+            "0.01583, 0.01605, 0.01645, 0.01652, 0.01649", \
+            "0.01588, 0.01598, 0.01631, 0.01669, 0.01684", \
+            "0.01805, 0.01774, 0.01774, 0.01799, 0.0182", \
+            "0.02158, 0.0209, 0.02057, 0.02065, 0.02085" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0214, 0.02228, 0.02276, 0.02327, 0.02368", \
-            "0.02165, 0.02182, 0.02233, 0.02356, 0.02289", \
-            "0.02151, 0.02171, 0.02216, 0.02246, 0.02278", \
-            "0.02218, 0.02233, 0.02274, 0.02317, 0.02341", \
-            "0.02358, 0.02369, 0.02405, 0.02445, 0.02471" \
+            "0.01711, 0.01746, 0.01771, 0.01778, 0.0172", \
+            "0.01706, 0.01725, 0.01758, 0.01776, 0.01779", \
+            "0.01717, 0.01735, 0.0177, 0.01801, 0.01813", \
+            "0.01798, 0.01812, 0.01846, 0.01878, 0.01894", \
+            "0.01941, 0.01951, 0.0198, 0.02012, 0.02031" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0135, 0.01466, 0.01509, 0.01551, 0.01588", \
-            "0.01386, 0.01404, 0.01456, 0.01487, 0.01508", \
-            "0.01358, 0.01371, 0.01422, 0.01458, 0.01479", \
-            "0.01423, 0.01433, 0.01477, 0.0152, 0.01543", \
-            "0.01566, 0.01574, 0.01613, 0.01656, 0.01681" \
+            "0.01135, 0.01172, 0.01206, 0.01242, 0.01262", \
+            "0.01118, 0.01134, 0.01175, 0.01204, 0.01222", \
+            "0.01102, 0.01116, 0.01158, 0.01195, 0.01211", \
+            "0.01169, 0.01181, 0.01219, 0.01254, 0.01273", \
+            "0.01321, 0.01327, 0.0136, 0.01397, 0.01419" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01544, 0.016, 0.01647, 0.01693, 0.01721", \
-            "0.01524, 0.01542, 0.01591, 0.01664, 0.01639", \
-            "0.01498, 0.01516, 0.01557, 0.01594, 0.01621", \
-            "0.01592, 0.01596, 0.01623, 0.0166, 0.01687", \
-            "0.01804, 0.01791, 0.01803, 0.01833, 0.01858" \
+            "0.01193, 0.01237, 0.01271, 0.01288, 0.01261", \
+            "0.01178, 0.01199, 0.01236, 0.01256, 0.01262", \
+            "0.0118, 0.01194, 0.01228, 0.01259, 0.01274", \
+            "0.01324, 0.0132, 0.01339, 0.01366, 0.01385", \
+            "0.01574, 0.0155, 0.01553, 0.01573, 0.01591" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0196, 0.02046, 0.02088, 0.02126, 0.02071", \
-            "0.01963, 0.01976, 0.0203, 0.02048, 0.02095", \
-            "0.01937, 0.01949, 0.01997, 0.02038, 0.02061", \
-            "0.02034, 0.02032, 0.02061, 0.02101, 0.02129", \
-            "0.0225, 0.0223, 0.02242, 0.02273, 0.02301" \
+            "0.01275, 0.01413, 0.01451, 0.01491, 0.01506", \
+            "0.01351, 0.01369, 0.0141, 0.01428, 0.01435", \
+            "0.01345, 0.01357, 0.01395, 0.01432, 0.01448", \
+            "0.01487, 0.01478, 0.01497, 0.01526, 0.01547", \
+            "0.01739, 0.01709, 0.01709, 0.01731, 0.01752" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003532;
-      rise_capacitance : 0.003529;
-      rise_capacitance_range (0.002694, 0.004341);
-      fall_capacitance : 0.003534;
-      fall_capacitance_range (0.002672, 0.004341);
+      capacitance : 0.003218;
+      rise_capacitance : 0.003253;
+      rise_capacitance_range (0.002936, 0.003563);
+      fall_capacitance : 0.003182;
+      fall_capacitance_range (0.002869, 0.003495);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001185");
+          values ("-0.001302");
         }
         fall_power (scalar) {
-          values ("0.001319");
+          values ("0.001335");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003533;
-      rise_capacitance : 0.003531;
-      rise_capacitance_range (0.002693, 0.004344);
-      fall_capacitance : 0.003535;
-      fall_capacitance_range (0.002671, 0.004344);
+      capacitance : 0.003093;
+      rise_capacitance : 0.003128;
+      rise_capacitance_range (0.002763, 0.003487);
+      fall_capacitance : 0.003057;
+      fall_capacitance_range (0.002695, 0.003418);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001706");
+          values ("-0.001751");
         }
         fall_power (scalar) {
-          values ("0.001834");
+          values ("0.001773");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01053;
-      rise_capacitance : 0.01056;
-      rise_capacitance_range (0.009973, 0.01141);
-      fall_capacitance : 0.0105;
-      fall_capacitance_range (0.009904, 0.01134);
+      capacitance : 0.006789;
+      rise_capacitance : 0.006758;
+      rise_capacitance_range (0.00546, 0.008047);
+      fall_capacitance : 0.00682;
+      fall_capacitance_range (0.005626, 0.008047);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001298");
+          values ("-0.0006928");
         }
         fall_power (scalar) {
-          values ("0.01075");
+          values ("0.007001");
         }
       }
     }

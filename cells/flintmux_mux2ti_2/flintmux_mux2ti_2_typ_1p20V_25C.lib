@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 21.7728;
-    cell_leakage_power : 247.2;
+    area : 18.144;
+    cell_leakage_power : 234;
     leakage_power () {
-      value : 282.1;
+      value : 258.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 274.7;
+      value : 270.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 275.6;
+      value : 254.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 228.4;
+      value : 225.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 236.5;
+      value : 234.4;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 268.2;
+      value : 266.5;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 209.6;
+      value : 185.3;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 202.2;
+      value : 176.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1259, 0.1458, 0.1965, 0.3099, 0.5583", \
-            "0.1553, 0.1752, 0.2259, 0.3396, 0.5885", \
-            "0.2411, 0.2622, 0.3136, 0.4274, 0.6762", \
-            "0.4224, 0.4531, 0.5184, 0.6354, 0.8837", \
-            "0.5568, 0.5938, 0.6754, 0.8018, 1.049" \
+            "0.1119, 0.1307, 0.1794, 0.2917, 0.5391", \
+            "0.1398, 0.1587, 0.2074, 0.3202, 0.5691", \
+            "0.213, 0.2331, 0.283, 0.396, 0.6447", \
+            "0.374, 0.4022, 0.4629, 0.5787, 0.8269", \
+            "0.4991, 0.5334, 0.6074, 0.7301, 0.9781" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0372, 0.05203, 0.1056, 0.2592, 0.6173", \
-            "0.03722, 0.05208, 0.1058, 0.2595, 0.6173", \
-            "0.04591, 0.05911, 0.1087, 0.26, 0.6173", \
-            "0.08562, 0.1005, 0.1409, 0.2732, 0.6213", \
-            "0.1207, 0.1371, 0.1809, 0.2957, 0.6274" \
+            "0.02967, 0.04455, 0.09954, 0.2555, 0.6145", \
+            "0.02976, 0.04464, 0.09966, 0.2558, 0.6146", \
+            "0.03471, 0.04896, 0.1018, 0.2563, 0.6146", \
+            "0.05996, 0.07524, 0.1212, 0.2637, 0.6171", \
+            "0.08438, 0.102, 0.1477, 0.2771, 0.6214" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1706, 0.1929, 0.2446, 0.3449, 0.5465", \
-            "0.1963, 0.2184, 0.2701, 0.3704, 0.5723", \
-            "0.281, 0.3031, 0.3548, 0.4554, 0.6577", \
-            "0.474, 0.5039, 0.5681, 0.6753, 0.8806", \
-            "0.6163, 0.6515, 0.7291, 0.8481, 1.056" \
+            "0.1477, 0.169, 0.2176, 0.3139, 0.513", \
+            "0.1739, 0.1948, 0.2436, 0.3404, 0.5405", \
+            "0.2427, 0.2643, 0.314, 0.4112, 0.6114", \
+            "0.4, 0.4277, 0.4876, 0.5916, 0.7933", \
+            "0.5227, 0.5555, 0.6263, 0.739, 0.9433" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0458, 0.06081, 0.1036, 0.2138, 0.4726", \
-            "0.04608, 0.06062, 0.1041, 0.2143, 0.4728", \
-            "0.05076, 0.064, 0.1055, 0.2147, 0.4728", \
-            "0.09081, 0.1043, 0.1402, 0.2359, 0.4832", \
-            "0.1252, 0.1399, 0.1783, 0.2633, 0.4947" \
+            "0.03696, 0.05049, 0.09278, 0.2045, 0.4669", \
+            "0.03699, 0.05056, 0.09293, 0.2049, 0.4671", \
+            "0.04063, 0.0537, 0.0948, 0.2057, 0.4672", \
+            "0.06438, 0.07812, 0.1166, 0.2191, 0.4731", \
+            "0.08806, 0.1032, 0.1418, 0.2368, 0.4813" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1257, 0.1455, 0.1961, 0.3096, 0.558", \
-            "0.155, 0.1748, 0.2255, 0.3392, 0.588", \
-            "0.2409, 0.262, 0.3134, 0.4272, 0.676", \
-            "0.4223, 0.453, 0.5183, 0.6352, 0.8835", \
-            "0.5567, 0.5938, 0.6753, 0.8017, 1.049" \
+            "0.1093, 0.1279, 0.1764, 0.2885, 0.5359", \
+            "0.1383, 0.1569, 0.2055, 0.3182, 0.567", \
+            "0.2126, 0.2327, 0.2824, 0.3953, 0.644", \
+            "0.3742, 0.4024, 0.463, 0.5788, 0.8271", \
+            "0.4993, 0.5336, 0.6077, 0.7303, 0.9784" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03714, 0.05197, 0.1055, 0.2592, 0.6173", \
-            "0.03716, 0.05201, 0.1058, 0.2594, 0.6173", \
-            "0.04587, 0.05909, 0.1087, 0.26, 0.6173", \
-            "0.08563, 0.1005, 0.1409, 0.2732, 0.6213", \
-            "0.1207, 0.1372, 0.1809, 0.2957, 0.6274" \
+            "0.02917, 0.04408, 0.09922, 0.2555, 0.6144", \
+            "0.02922, 0.04413, 0.09936, 0.2557, 0.6145", \
+            "0.03445, 0.04865, 0.1016, 0.2562, 0.6146", \
+            "0.05997, 0.07524, 0.1211, 0.2636, 0.6173", \
+            "0.08441, 0.102, 0.1477, 0.277, 0.6215" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1706, 0.1929, 0.2447, 0.3448, 0.5464", \
-            "0.1964, 0.2185, 0.2702, 0.3705, 0.5723", \
-            "0.2811, 0.3032, 0.3549, 0.4554, 0.6577", \
-            "0.4741, 0.504, 0.5682, 0.6753, 0.8807", \
-            "0.6164, 0.6516, 0.7292, 0.8481, 1.056" \
+            "0.1512, 0.1726, 0.2212, 0.3176, 0.5166", \
+            "0.1765, 0.1974, 0.2464, 0.3432, 0.5432", \
+            "0.2445, 0.2661, 0.3159, 0.4132, 0.6133", \
+            "0.401, 0.4287, 0.4886, 0.5927, 0.7946", \
+            "0.5236, 0.5563, 0.6271, 0.7398, 0.9442" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04585, 0.06084, 0.1037, 0.2138, 0.4726", \
-            "0.04612, 0.06065, 0.1041, 0.2143, 0.4728", \
-            "0.05079, 0.06405, 0.1056, 0.2147, 0.4728", \
-            "0.0908, 0.1043, 0.1402, 0.2359, 0.4832", \
-            "0.1252, 0.1399, 0.1783, 0.2633, 0.4947" \
+            "0.03701, 0.05059, 0.09291, 0.2046, 0.4669", \
+            "0.03705, 0.05064, 0.09319, 0.2048, 0.4672", \
+            "0.04071, 0.05388, 0.09487, 0.2057, 0.4673", \
+            "0.06428, 0.0781, 0.1167, 0.2192, 0.4734", \
+            "0.08796, 0.1031, 0.1418, 0.2369, 0.4816" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1272, 0.147, 0.1977, 0.311, 0.5588", \
-            "0.156, 0.1758, 0.2265, 0.3403, 0.5894", \
-            "0.2333, 0.2542, 0.3058, 0.4198, 0.6687", \
-            "0.4104, 0.4391, 0.5019, 0.6197, 0.8686", \
-            "0.5497, 0.5843, 0.6608, 0.7864, 1.035" \
+            "0.08982, 0.1085, 0.1572, 0.2694, 0.5171", \
+            "0.1195, 0.1381, 0.1866, 0.2992, 0.5474", \
+            "0.1923, 0.214, 0.2647, 0.3775, 0.626", \
+            "0.328, 0.3604, 0.4277, 0.5437, 0.7912", \
+            "0.4264, 0.4653, 0.5503, 0.6779, 0.9244" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03411, 0.04926, 0.1039, 0.2589, 0.6173", \
-            "0.03421, 0.04931, 0.1042, 0.2591, 0.6173", \
-            "0.03879, 0.05328, 0.1061, 0.2595, 0.6175", \
-            "0.06598, 0.08138, 0.1277, 0.2688, 0.6204", \
-            "0.09296, 0.1104, 0.1566, 0.2841, 0.6257" \
+            "0.0289, 0.0438, 0.0991, 0.2555, 0.6145", \
+            "0.02888, 0.04395, 0.09922, 0.2557, 0.6145", \
+            "0.04095, 0.05373, 0.1038, 0.2565, 0.6146", \
+            "0.07685, 0.09289, 0.1338, 0.2674, 0.6185", \
+            "0.108, 0.1273, 0.1727, 0.2878, 0.6239" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1714, 0.1941, 0.2456, 0.3448, 0.5452", \
-            "0.1969, 0.219, 0.2709, 0.3705, 0.5717", \
-            "0.2671, 0.2897, 0.3418, 0.4418, 0.6432", \
-            "0.4352, 0.4636, 0.5262, 0.6337, 0.8377", \
-            "0.5674, 0.6006, 0.6742, 0.791, 0.998" \
+            "0.1177, 0.1386, 0.1871, 0.2832, 0.482", \
+            "0.1456, 0.1661, 0.2144, 0.3104, 0.5098", \
+            "0.2209, 0.2434, 0.2938, 0.3907, 0.5903", \
+            "0.3659, 0.3973, 0.4625, 0.5671, 0.7681", \
+            "0.4757, 0.5129, 0.593, 0.7099, 0.9126" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04302, 0.05703, 0.09997, 0.2111, 0.4718", \
-            "0.04302, 0.05707, 0.1003, 0.2115, 0.4721", \
-            "0.04616, 0.05957, 0.1014, 0.2121, 0.4722", \
-            "0.07146, 0.08551, 0.125, 0.2278, 0.4797", \
-            "0.0976, 0.1126, 0.1522, 0.2477, 0.4896" \
+            "0.03591, 0.04952, 0.09221, 0.2043, 0.4669", \
+            "0.03573, 0.0494, 0.09217, 0.2041, 0.4666", \
+            "0.04517, 0.05744, 0.09669, 0.2056, 0.4668", \
+            "0.08094, 0.09509, 0.1292, 0.224, 0.4757", \
+            "0.1114, 0.128, 0.1654, 0.249, 0.4848" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1763, 0.2009, 0.2513, 0.3649, 0.6134", \
-            "0.2129, 0.2329, 0.2839, 0.3979, 0.6469", \
-            "0.2841, 0.3042, 0.3551, 0.4693, 0.7187", \
-            "0.4141, 0.4344, 0.4854, 0.5996, 0.8487", \
-            "0.5087, 0.5297, 0.5814, 0.6957, 0.9449" \
+            "0.1369, 0.1568, 0.2054, 0.3176, 0.5653", \
+            "0.1717, 0.1905, 0.2393, 0.3514, 0.5999", \
+            "0.2343, 0.253, 0.3017, 0.4148, 0.6638", \
+            "0.3478, 0.3672, 0.4164, 0.5292, 0.7777", \
+            "0.4314, 0.4522, 0.5025, 0.6158, 0.8647" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0343, 0.04945, 0.104, 0.2589, 0.6173", \
-            "0.03437, 0.04953, 0.1043, 0.2591, 0.6173", \
-            "0.03459, 0.0498, 0.1043, 0.2592, 0.6173", \
-            "0.03596, 0.05083, 0.1049, 0.2592, 0.617", \
-            "0.03863, 0.05327, 0.1063, 0.2596, 0.6173" \
+            "0.02972, 0.04458, 0.09958, 0.2556, 0.6144", \
+            "0.02972, 0.04471, 0.0998, 0.2558, 0.6147", \
+            "0.02975, 0.04453, 0.09973, 0.256, 0.6146", \
+            "0.0323, 0.04669, 0.1006, 0.2556, 0.6137", \
+            "0.03704, 0.05087, 0.1029, 0.2567, 0.6146" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2128, 0.2349, 0.2866, 0.3859, 0.5868", \
-            "0.2462, 0.2683, 0.3201, 0.4192, 0.6196", \
-            "0.3139, 0.336, 0.3879, 0.4878, 0.6891", \
-            "0.4467, 0.4688, 0.5206, 0.6202, 0.8212", \
-            "0.5496, 0.572, 0.6241, 0.724, 0.9253" \
+            "0.1694, 0.1903, 0.239, 0.3353, 0.5336", \
+            "0.2009, 0.2218, 0.2706, 0.3668, 0.567", \
+            "0.2566, 0.2772, 0.326, 0.4229, 0.623", \
+            "0.3698, 0.3907, 0.4394, 0.5361, 0.7356", \
+            "0.4595, 0.4809, 0.5304, 0.6278, 0.8283" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04307, 0.0571, 0.1, 0.2111, 0.4717", \
-            "0.04314, 0.05716, 0.1004, 0.2115, 0.4719", \
-            "0.0432, 0.05723, 0.1003, 0.2114, 0.472", \
-            "0.04346, 0.05746, 0.1005, 0.2113, 0.471", \
-            "0.04498, 0.05883, 0.1015, 0.2119, 0.4717" \
+            "0.03702, 0.0506, 0.09291, 0.2046, 0.4669", \
+            "0.03704, 0.05066, 0.09298, 0.2049, 0.4671", \
+            "0.03632, 0.05003, 0.09285, 0.2048, 0.467", \
+            "0.03739, 0.05097, 0.09318, 0.2043, 0.4657", \
+            "0.04036, 0.05355, 0.09493, 0.206, 0.4675" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1763, 0.2009, 0.2513, 0.3649, 0.6134", \
-            "0.2129, 0.2329, 0.2839, 0.3979, 0.6469", \
-            "0.2841, 0.3042, 0.3551, 0.4693, 0.7187", \
-            "0.4141, 0.4391, 0.5019, 0.6197, 0.8686", \
-            "0.5497, 0.5843, 0.6608, 0.7864, 1.035" \
+            "0.1369, 0.1568, 0.2054, 0.3176, 0.5653", \
+            "0.1717, 0.1905, 0.2393, 0.3514, 0.5999", \
+            "0.2343, 0.253, 0.3017, 0.4148, 0.6638", \
+            "0.3478, 0.3672, 0.4277, 0.5437, 0.7912", \
+            "0.4314, 0.4653, 0.5503, 0.6779, 0.9244" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0343, 0.04945, 0.104, 0.2589, 0.6173", \
-            "0.03437, 0.04953, 0.1043, 0.2591, 0.6173", \
-            "0.03879, 0.05328, 0.1061, 0.2595, 0.6175", \
-            "0.06598, 0.08138, 0.1277, 0.2688, 0.6204", \
-            "0.09296, 0.1104, 0.1566, 0.2841, 0.6257" \
+            "0.02972, 0.04458, 0.09958, 0.2556, 0.6145", \
+            "0.02972, 0.04471, 0.0998, 0.2558, 0.6147", \
+            "0.04095, 0.05373, 0.1038, 0.2565, 0.6146", \
+            "0.07685, 0.09289, 0.1338, 0.2674, 0.6185", \
+            "0.108, 0.1273, 0.1727, 0.2878, 0.6239" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2128, 0.2349, 0.2866, 0.3859, 0.5868", \
-            "0.2462, 0.2683, 0.3201, 0.4192, 0.6196", \
-            "0.3139, 0.336, 0.3879, 0.4878, 0.6891", \
-            "0.4467, 0.4688, 0.5262, 0.6337, 0.8377", \
-            "0.5674, 0.6006, 0.6742, 0.791, 0.998" \
+            "0.1694, 0.1903, 0.239, 0.3353, 0.5336", \
+            "0.2009, 0.2218, 0.2706, 0.3668, 0.567", \
+            "0.2566, 0.2772, 0.326, 0.4229, 0.623", \
+            "0.3698, 0.3973, 0.4625, 0.5671, 0.7681", \
+            "0.4757, 0.5129, 0.593, 0.7099, 0.9126" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04307, 0.0571, 0.1, 0.2111, 0.4718", \
-            "0.04314, 0.05716, 0.1004, 0.2115, 0.4721", \
-            "0.04616, 0.05957, 0.1014, 0.2121, 0.4722", \
-            "0.07146, 0.08551, 0.125, 0.2278, 0.4797", \
-            "0.0976, 0.1126, 0.1522, 0.2477, 0.4896" \
+            "0.03702, 0.0506, 0.09291, 0.2046, 0.4669", \
+            "0.03704, 0.05066, 0.09298, 0.2049, 0.4671", \
+            "0.04517, 0.05744, 0.09669, 0.2056, 0.467", \
+            "0.08094, 0.09509, 0.1292, 0.224, 0.4757", \
+            "0.1114, 0.128, 0.1654, 0.249, 0.4848" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01101, 0.01137, 0.01197, 0.01247, 0.01273", \
-            "0.01081, 0.01101, 0.01156, 0.01204, 0.01222", \
-            "0.01093, 0.0109, 0.01119, 0.0117, 0.01203", \
-            "0.01408, 0.01332, 0.01295, 0.01306, 0.01334", \
-            "0.01905, 0.01757, 0.01651, 0.01623, 0.01634" \
+            "0.01106, 0.01132, 0.01178, 0.01218, 0.01235", \
+            "0.01098, 0.01116, 0.01157, 0.01204, 0.01193", \
+            "0.01107, 0.0111, 0.0114, 0.01183, 0.01212", \
+            "0.01328, 0.01281, 0.01265, 0.01282, 0.01308", \
+            "0.01733, 0.0163, 0.01567, 0.01557, 0.01572" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01707, 0.01997, 0.02047, 0.02101, 0.02115", \
-            "0.01942, 0.01952, 0.02009, 0.0206, 0.02079", \
-            "0.01967, 0.01954, 0.01984, 0.02035, 0.02065", \
-            "0.02328, 0.02225, 0.02173, 0.02188, 0.02221", \
-            "0.02836, 0.02667, 0.02531, 0.02503, 0.02519" \
+            "0.01505, 0.0159, 0.01638, 0.01675, 0.01666", \
+            "0.01559, 0.01571, 0.0162, 0.01665, 0.0168", \
+            "0.01576, 0.01571, 0.01604, 0.01652, 0.01677", \
+            "0.01824, 0.0176, 0.0174, 0.01765, 0.01796", \
+            "0.02242, 0.02121, 0.02047, 0.02043, 0.02065" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01071, 0.01104, 0.01166, 0.01214, 0.01239", \
-            "0.01048, 0.01069, 0.01123, 0.0117, 0.01188", \
-            "0.0106, 0.01057, 0.01086, 0.01136, 0.01169", \
-            "0.01375, 0.01298, 0.01261, 0.01272, 0.013", \
-            "0.01871, 0.01723, 0.01617, 0.01588, 0.016" \
+            "0.009031, 0.009286, 0.009788, 0.01015, 0.01033", \
+            "0.008909, 0.009094, 0.009477, 0.009961, 0.009818", \
+            "0.008954, 0.008986, 0.009286, 0.009707, 0.009996", \
+            "0.01115, 0.01068, 0.01052, 0.01069, 0.01095", \
+            "0.0152, 0.01417, 0.01354, 0.01344, 0.01359" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01727, 0.0203, 0.02077, 0.02135, 0.02151", \
-            "0.01976, 0.01986, 0.02044, 0.02095, 0.02113", \
-            "0.02002, 0.01989, 0.02019, 0.02071, 0.021", \
-            "0.02362, 0.0226, 0.02208, 0.02223, 0.02256", \
-            "0.02872, 0.02702, 0.02566, 0.02538, 0.02555" \
+            "0.01693, 0.01804, 0.01842, 0.01885, 0.01863", \
+            "0.01764, 0.01773, 0.01827, 0.01871, 0.01893", \
+            "0.01779, 0.01772, 0.01807, 0.01855, 0.01879", \
+            "0.02025, 0.01959, 0.01941, 0.01967, 0.01999", \
+            "0.0244, 0.02319, 0.02247, 0.02244, 0.02267" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01142, 0.01176, 0.01233, 0.01292, 0.01284", \
-            "0.01065, 0.01088, 0.01141, 0.01192, 0.01194", \
-            "0.01073, 0.01078, 0.01114, 0.01166, 0.01195", \
-            "0.01524, 0.01475, 0.0146, 0.01482, 0.01514", \
-            "0.02325, 0.02216, 0.0215, 0.02142, 0.02161" \
+            "0.008432, 0.008784, 0.009422, 0.009682, 0.009715", \
+            "0.007866, 0.008093, 0.008536, 0.008986, 0.008959", \
+            "0.008574, 0.008524, 0.008774, 0.00915, 0.009477", \
+            "0.01464, 0.01383, 0.0135, 0.01361, 0.01385", \
+            "0.02383, 0.02231, 0.02132, 0.02111, 0.02122" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03023, 0.03296, 0.03342, 0.034, 0.03323", \
-            "0.03195, 0.03201, 0.0326, 0.03305, 0.0334", \
-            "0.03219, 0.03213, 0.03253, 0.03315, 0.03354", \
-            "0.03705, 0.03639, 0.03617, 0.0365, 0.03689", \
-            "0.04525, 0.04396, 0.04314, 0.04313, 0.04343" \
+            "0.02018, 0.02067, 0.02121, 0.02152, 0.0208", \
+            "0.01998, 0.02015, 0.02075, 0.02105, 0.0209", \
+            "0.02089, 0.02075, 0.02102, 0.02149, 0.02162", \
+            "0.02723, 0.02623, 0.02582, 0.02597, 0.02623", \
+            "0.03641, 0.03479, 0.03361, 0.03345, 0.0336" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02387, 0.02798, 0.0284, 0.02886, 0.0305", \
-            "0.02715, 0.02684, 0.0278, 0.02825, 0.03068", \
-            "0.02712, 0.02742, 0.02796, 0.02852, 0.02889", \
-            "0.02963, 0.02975, 0.03021, 0.03072, 0.03108", \
-            "0.03365, 0.03371, 0.03407, 0.03456, 0.03491" \
+            "0.0207, 0.02187, 0.02241, 0.02262, 0.02249", \
+            "0.02158, 0.02179, 0.02218, 0.02254, 0.02194", \
+            "0.02199, 0.02217, 0.02266, 0.02303, 0.02324", \
+            "0.02461, 0.0247, 0.02507, 0.0255, 0.02572", \
+            "0.02862, 0.02863, 0.02894, 0.02935, 0.02964" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01263, 0.01821, 0.01873, 0.0193, 0.01948", \
-            "0.01721, 0.01731, 0.01792, 0.01842, 0.01874", \
-            "0.01728, 0.01733, 0.01788, 0.01847, 0.01879", \
-            "0.01953, 0.01953, 0.02002, 0.02057, 0.02087", \
-            "0.02349, 0.02342, 0.02383, 0.02437, 0.02471" \
+            "0.01305, 0.01465, 0.01499, 0.0155, 0.0156", \
+            "0.01403, 0.01414, 0.01464, 0.01501, 0.0152", \
+            "0.01408, 0.01418, 0.01469, 0.01514, 0.01529", \
+            "0.01645, 0.01649, 0.01692, 0.01739, 0.01767", \
+            "0.0207, 0.02064, 0.02095, 0.0214, 0.02172" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01764, 0.01987, 0.02036, 0.02089, 0.02167", \
-            "0.0189, 0.01886, 0.0196, 0.02008, 0.02131", \
-            "0.01892, 0.0191, 0.01955, 0.02009, 0.02042", \
-            "0.02243, 0.02225, 0.0224, 0.02277, 0.02311", \
-            "0.02845, 0.02794, 0.02779, 0.02799, 0.02826" \
+            "0.01457, 0.01533, 0.01592, 0.01615, 0.0161", \
+            "0.01472, 0.01494, 0.01536, 0.01576, 0.01545", \
+            "0.01528, 0.01535, 0.01572, 0.01609, 0.01636", \
+            "0.01962, 0.01927, 0.01928, 0.01955, 0.01978", \
+            "0.02623, 0.02547, 0.02513, 0.02523, 0.02543" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02143, 0.02559, 0.02607, 0.02665, 0.02636", \
-            "0.02458, 0.02466, 0.02526, 0.02573, 0.02607", \
-            "0.02474, 0.02473, 0.02521, 0.02581, 0.02616", \
-            "0.02829, 0.02796, 0.0281, 0.02854, 0.02888", \
-            "0.03437, 0.03369, 0.03348, 0.03375, 0.03407" \
+            "0.01662, 0.01766, 0.0181, 0.01851, 0.0182", \
+            "0.01701, 0.01715, 0.01769, 0.01803, 0.01805", \
+            "0.01748, 0.01746, 0.01786, 0.01832, 0.01845", \
+            "0.02184, 0.02136, 0.02137, 0.02168, 0.02195", \
+            "0.02855, 0.02771, 0.02728, 0.02742, 0.02766" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003647;
-      rise_capacitance_range (0.002769, 0.004501);
-      fall_capacitance : 0.003652;
-      fall_capacitance_range (0.002746, 0.004501);
+      capacitance : 0.00337;
+      rise_capacitance : 0.003405;
+      rise_capacitance_range (0.003075, 0.003729);
+      fall_capacitance : 0.003334;
+      fall_capacitance_range (0.003005, 0.003662);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001508");
+          values ("-0.001711");
         }
         fall_power (scalar) {
-          values ("0.001676");
+          values ("0.001736");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003651;
-      rise_capacitance : 0.003648;
-      rise_capacitance_range (0.002769, 0.004504);
-      fall_capacitance : 0.003654;
-      fall_capacitance_range (0.002745, 0.004504);
+      capacitance : 0.003244;
+      rise_capacitance : 0.00328;
+      rise_capacitance_range (0.002902, 0.003653);
+      fall_capacitance : 0.003209;
+      fall_capacitance_range (0.002832, 0.003585);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002161");
+          values ("-0.002271");
         }
         fall_power (scalar) {
-          values ("0.002323");
+          values ("0.002286");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01084;
-      rise_capacitance : 0.01086;
-      rise_capacitance_range (0.01027, 0.01174);
-      fall_capacitance : 0.01081;
-      fall_capacitance_range (0.0102, 0.01167);
+      capacitance : 0.007027;
+      rise_capacitance : 0.006994;
+      rise_capacitance_range (0.005616, 0.008363);
+      fall_capacitance : 0.00706;
+      fall_capacitance_range (0.005794, 0.008364);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001932");
+          values ("-0.001062");
         }
         fall_power (scalar) {
-          values ("0.0134");
+          values ("0.008817");
         }
       }
     }

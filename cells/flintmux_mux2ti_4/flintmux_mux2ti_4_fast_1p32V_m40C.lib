@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 27.216;
-    cell_leakage_power : 671.8;
+    area : 21.7728;
+    cell_leakage_power : 629.1;
     leakage_power () {
-      value : 947.1;
+      value : 839.8;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 812.7;
+      value : 806.8;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 895.7;
+      value : 791.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 429.2;
+      value : 427;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 565.4;
+      value : 562.9;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 761.2;
+      value : 758.3;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 548.8;
+      value : 491.2;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 414.3;
+      value : 355.3;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1141, 0.1299, 0.1683, 0.2448, 0.4035", \
-            "0.142, 0.1578, 0.1962, 0.2728, 0.4319", \
-            "0.2207, 0.2374, 0.2771, 0.3539, 0.513", \
-            "0.3815, 0.4027, 0.4548, 0.5393, 0.698", \
-            "0.5036, 0.5273, 0.5893, 0.6878, 0.8497" \
+            "0.1047, 0.1201, 0.1572, 0.2323, 0.3909", \
+            "0.1291, 0.1444, 0.1816, 0.257, 0.4159", \
+            "0.1922, 0.2085, 0.2472, 0.3231, 0.482", \
+            "0.3303, 0.3504, 0.3987, 0.4809, 0.64", \
+            "0.4406, 0.463, 0.5199, 0.6122, 0.7744" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03461, 0.0456, 0.0807, 0.1759, 0.4019", \
-            "0.03469, 0.04573, 0.08098, 0.1762, 0.402", \
-            "0.04387, 0.0537, 0.0859, 0.1778, 0.4025", \
-            "0.08097, 0.09076, 0.1227, 0.1997, 0.4102", \
-            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254" \
+            "0.02989, 0.04081, 0.07587, 0.1723, 0.3997", \
+            "0.02996, 0.04081, 0.07598, 0.1725, 0.4", \
+            "0.03592, 0.04645, 0.07989, 0.1738, 0.4002", \
+            "0.06272, 0.07312, 0.1051, 0.1885, 0.4057", \
+            "0.08988, 0.09991, 0.1339, 0.2111, 0.4165" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1495, 0.1665, 0.2066, 0.279, 0.4174", \
-            "0.1747, 0.1913, 0.2313, 0.3039, 0.4424", \
-            "0.2531, 0.27, 0.3103, 0.383, 0.5215", \
-            "0.4231, 0.4435, 0.4938, 0.575, 0.7165", \
-            "0.5529, 0.5754, 0.6339, 0.7269, 0.8748" \
+            "0.1365, 0.1531, 0.1917, 0.2623, 0.3986", \
+            "0.1588, 0.1751, 0.2138, 0.2847, 0.4213", \
+            "0.2189, 0.2357, 0.2754, 0.3467, 0.4835", \
+            "0.3565, 0.376, 0.4233, 0.5022, 0.642", \
+            "0.4667, 0.4882, 0.5423, 0.6303, 0.7754" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04292, 0.05349, 0.08467, 0.1599, 0.334", \
-            "0.04306, 0.05344, 0.08492, 0.1604, 0.3346", \
-            "0.04916, 0.0585, 0.08787, 0.1617, 0.3348", \
-            "0.08751, 0.09619, 0.1243, 0.1875, 0.348", \
-            "0.1214, 0.1301, 0.1602, 0.2204, 0.367" \
+            "0.03809, 0.04807, 0.07835, 0.1536, 0.3297", \
+            "0.03811, 0.04815, 0.07857, 0.1537, 0.3299", \
+            "0.04291, 0.05244, 0.0816, 0.1553, 0.3307", \
+            "0.06839, 0.07739, 0.1058, 0.1735, 0.34", \
+            "0.09415, 0.1029, 0.1319, 0.1966, 0.3549" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.114, 0.1297, 0.1681, 0.2445, 0.4033", \
-            "0.1418, 0.1576, 0.196, 0.2726, 0.4316", \
-            "0.2206, 0.2373, 0.277, 0.3538, 0.5129", \
-            "0.3814, 0.4026, 0.4547, 0.5393, 0.6979", \
-            "0.5036, 0.5272, 0.5893, 0.6878, 0.8496" \
+            "0.1032, 0.1185, 0.1554, 0.2305, 0.389", \
+            "0.1283, 0.1436, 0.1806, 0.2559, 0.4148", \
+            "0.192, 0.2083, 0.2468, 0.3227, 0.4816", \
+            "0.3304, 0.3505, 0.3987, 0.4809, 0.64", \
+            "0.4407, 0.463, 0.52, 0.6123, 0.7744" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03458, 0.04556, 0.08067, 0.1759, 0.4019", \
-            "0.0346, 0.04571, 0.08095, 0.1762, 0.402", \
-            "0.04388, 0.0537, 0.08588, 0.1778, 0.4024", \
-            "0.08099, 0.09077, 0.1227, 0.1997, 0.4102", \
-            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254" \
+            "0.02965, 0.0405, 0.07562, 0.1722, 0.3997", \
+            "0.02971, 0.04052, 0.07569, 0.1723, 0.4", \
+            "0.03586, 0.0463, 0.07982, 0.1737, 0.4002", \
+            "0.06274, 0.07307, 0.1051, 0.1885, 0.4057", \
+            "0.0899, 0.09993, 0.1339, 0.2111, 0.4165" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1495, 0.1665, 0.2066, 0.2791, 0.4173", \
-            "0.1748, 0.1914, 0.2314, 0.304, 0.4424", \
-            "0.2532, 0.27, 0.3104, 0.3831, 0.5215", \
-            "0.4232, 0.4436, 0.4939, 0.5751, 0.7165", \
-            "0.5529, 0.5754, 0.6339, 0.727, 0.8749" \
+            "0.1388, 0.1555, 0.1941, 0.2648, 0.4011", \
+            "0.1604, 0.1768, 0.2156, 0.2865, 0.4231", \
+            "0.22, 0.2368, 0.2766, 0.348, 0.4848", \
+            "0.3571, 0.3766, 0.424, 0.5029, 0.6427", \
+            "0.4672, 0.4886, 0.5428, 0.6308, 0.7759" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04293, 0.05351, 0.08469, 0.1599, 0.334", \
-            "0.04307, 0.05345, 0.08493, 0.1604, 0.3346", \
-            "0.04918, 0.05848, 0.08784, 0.1617, 0.3348", \
-            "0.08748, 0.09619, 0.1243, 0.1875, 0.348", \
-            "0.1213, 0.1301, 0.1601, 0.2204, 0.367" \
+            "0.03814, 0.04815, 0.07844, 0.1537, 0.3297", \
+            "0.03818, 0.04815, 0.07863, 0.1539, 0.3298", \
+            "0.04295, 0.05251, 0.08178, 0.1554, 0.3307", \
+            "0.06836, 0.07735, 0.1059, 0.1736, 0.3402", \
+            "0.09412, 0.1028, 0.1319, 0.1967, 0.3551" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1147, 0.1305, 0.1689, 0.2452, 0.4042", \
-            "0.1397, 0.1554, 0.1938, 0.2705, 0.4299", \
-            "0.2054, 0.222, 0.2617, 0.3389, 0.4981", \
-            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662", \
-            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096" \
+            "0.08968, 0.105, 0.142, 0.2171, 0.3754", \
+            "0.1179, 0.1332, 0.1701, 0.2455, 0.404", \
+            "0.1884, 0.2054, 0.2447, 0.3205, 0.479", \
+            "0.3234, 0.345, 0.3978, 0.482, 0.6397", \
+            "0.4248, 0.4486, 0.5116, 0.611, 0.7726" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03297, 0.04406, 0.07938, 0.1752, 0.4018", \
-            "0.03305, 0.04416, 0.07944, 0.1755, 0.4018", \
-            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023", \
-            "0.06645, 0.0769, 0.1095, 0.193, 0.4087", \
-            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203" \
+            "0.02962, 0.0405, 0.07559, 0.1721, 0.3997", \
+            "0.02961, 0.04063, 0.0759, 0.1725, 0.3996", \
+            "0.04175, 0.05145, 0.08261, 0.1746, 0.4002", \
+            "0.07981, 0.08979, 0.1202, 0.1952, 0.4071", \
+            "0.1156, 0.1253, 0.1593, 0.2286, 0.4217" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.15, 0.1672, 0.2071, 0.2796, 0.417", \
-            "0.172, 0.1886, 0.2288, 0.3015, 0.4394", \
-            "0.2328, 0.2498, 0.2907, 0.3638, 0.5018", \
-            "0.3748, 0.3945, 0.4429, 0.524, 0.6656", \
-            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027" \
+            "0.1169, 0.1333, 0.1721, 0.2427, 0.379", \
+            "0.1423, 0.1586, 0.1973, 0.2681, 0.4044", \
+            "0.2148, 0.2318, 0.2719, 0.3431, 0.4797", \
+            "0.3594, 0.3802, 0.4311, 0.5118, 0.6505", \
+            "0.4723, 0.495, 0.5546, 0.6485, 0.7931" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04167, 0.05179, 0.08259, 0.1578, 0.333", \
-            "0.04174, 0.0518, 0.0828, 0.1582, 0.3335", \
-            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336", \
-            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445", \
-            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601" \
+            "0.0381, 0.04804, 0.07829, 0.1536, 0.3297", \
+            "0.03813, 0.04813, 0.07842, 0.1537, 0.3301", \
+            "0.04824, 0.05689, 0.08437, 0.1563, 0.3308", \
+            "0.0882, 0.0964, 0.122, 0.182, 0.3428", \
+            "0.124, 0.1321, 0.1597, 0.2159, 0.3615" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1442, 0.1636, 0.2018, 0.2784, 0.438", \
-            "0.1767, 0.1925, 0.231, 0.3077, 0.4669", \
-            "0.223, 0.2388, 0.2773, 0.3542, 0.5143", \
-            "0.306, 0.3219, 0.3606, 0.4375, 0.5971", \
-            "0.3661, 0.3824, 0.4217, 0.4988, 0.6584" \
+            "0.1182, 0.1351, 0.1722, 0.2474, 0.406", \
+            "0.1479, 0.1633, 0.2005, 0.2762, 0.4346", \
+            "0.1895, 0.2048, 0.2418, 0.3173, 0.4767", \
+            "0.2658, 0.2813, 0.3188, 0.3944, 0.5535", \
+            "0.3225, 0.3387, 0.377, 0.4532, 0.6132" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018", \
-            "0.03315, 0.0442, 0.07958, 0.1753, 0.402", \
-            "0.03326, 0.04434, 0.07954, 0.1754, 0.402", \
-            "0.03428, 0.04529, 0.08044, 0.1757, 0.4018", \
-            "0.03656, 0.04743, 0.08199, 0.1764, 0.4022" \
+            "0.02987, 0.04081, 0.07586, 0.1723, 0.3997", \
+            "0.0299, 0.0409, 0.07611, 0.1726, 0.3999", \
+            "0.02962, 0.04064, 0.07575, 0.1724, 0.3999", \
+            "0.03148, 0.04229, 0.07702, 0.1727, 0.3998", \
+            "0.03518, 0.04572, 0.07937, 0.1743, 0.4013" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448", \
-            "0.2066, 0.2232, 0.2634, 0.336, 0.4744", \
-            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208", \
-            "0.3421, 0.3588, 0.399, 0.4718, 0.6097", \
-            "0.4129, 0.4297, 0.4702, 0.5433, 0.6814" \
+            "0.1499, 0.1662, 0.2049, 0.2756, 0.4116", \
+            "0.1761, 0.1924, 0.2313, 0.3023, 0.4376", \
+            "0.2153, 0.2314, 0.2699, 0.3407, 0.4778", \
+            "0.294, 0.3102, 0.349, 0.42, 0.5568", \
+            "0.3579, 0.3743, 0.4136, 0.485, 0.6232" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04172, 0.05182, 0.08264, 0.1579, 0.333", \
-            "0.04176, 0.05193, 0.08285, 0.1581, 0.3335", \
-            "0.04163, 0.05177, 0.08271, 0.1584, 0.3334", \
-            "0.04217, 0.05229, 0.08314, 0.1584, 0.3328", \
-            "0.04367, 0.05365, 0.0843, 0.1591, 0.3337" \
+            "0.03814, 0.04816, 0.07846, 0.1537, 0.3297", \
+            "0.03817, 0.04822, 0.07863, 0.154, 0.3302", \
+            "0.03746, 0.04748, 0.07791, 0.1537, 0.3302", \
+            "0.03855, 0.04857, 0.07894, 0.154, 0.3296", \
+            "0.04097, 0.0508, 0.08073, 0.1556, 0.3323" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1442, 0.1636, 0.2018, 0.2784, 0.438", \
-            "0.1767, 0.1925, 0.231, 0.3077, 0.4669", \
-            "0.223, 0.2388, 0.2773, 0.3542, 0.5143", \
-            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662", \
-            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096" \
+            "0.1182, 0.1351, 0.1722, 0.2474, 0.406", \
+            "0.1479, 0.1633, 0.2005, 0.2762, 0.4346", \
+            "0.1895, 0.2054, 0.2447, 0.3205, 0.479", \
+            "0.3234, 0.345, 0.3978, 0.482, 0.6397", \
+            "0.4248, 0.4486, 0.5116, 0.611, 0.7726" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018", \
-            "0.03315, 0.0442, 0.07958, 0.1755, 0.402", \
-            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023", \
-            "0.06645, 0.0769, 0.1095, 0.193, 0.4087", \
-            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203" \
+            "0.02987, 0.04081, 0.07586, 0.1723, 0.3997", \
+            "0.0299, 0.0409, 0.07611, 0.1726, 0.3999", \
+            "0.04175, 0.05145, 0.08261, 0.1746, 0.4002", \
+            "0.07981, 0.08979, 0.1202, 0.1952, 0.4071", \
+            "0.1156, 0.1253, 0.1593, 0.2286, 0.4217" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448", \
-            "0.2066, 0.2232, 0.2634, 0.336, 0.4744", \
-            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208", \
-            "0.3748, 0.3945, 0.4429, 0.524, 0.6656", \
-            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027" \
+            "0.1499, 0.1662, 0.2049, 0.2756, 0.4116", \
+            "0.1761, 0.1924, 0.2313, 0.3023, 0.4376", \
+            "0.2153, 0.2318, 0.2719, 0.3431, 0.4797", \
+            "0.3594, 0.3802, 0.4311, 0.5118, 0.6505", \
+            "0.4723, 0.495, 0.5546, 0.6485, 0.7931" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04172, 0.05182, 0.08264, 0.1579, 0.333", \
-            "0.04176, 0.05193, 0.08285, 0.1582, 0.3335", \
-            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336", \
-            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445", \
-            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601" \
+            "0.03814, 0.04816, 0.07846, 0.1537, 0.3297", \
+            "0.03817, 0.04822, 0.07863, 0.154, 0.3302", \
+            "0.04824, 0.05689, 0.08437, 0.1563, 0.3308", \
+            "0.0882, 0.0964, 0.122, 0.182, 0.3428", \
+            "0.124, 0.1321, 0.1597, 0.2159, 0.3615" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02794, 0.02699, 0.02716, 0.02801, 0.02871", \
-            "0.02799, 0.0266, 0.02656, 0.0275, 0.02791", \
-            "0.03142, 0.02884, 0.02748, 0.02764, 0.02824", \
-            "0.04985, 0.04358, 0.03716, 0.0346, 0.03394", \
-            "0.07219, 0.06401, 0.05245, 0.04688, 0.04446" \
+            "0.0273, 0.02629, 0.02652, 0.02727, 0.02789", \
+            "0.02736, 0.02614, 0.02621, 0.02706, 0.0273", \
+            "0.02979, 0.02766, 0.02683, 0.02722, 0.02799", \
+            "0.04452, 0.03921, 0.03477, 0.0332, 0.03299", \
+            "0.0639, 0.05652, 0.04797, 0.04423, 0.04279" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03677, 0.03853, 0.03756, 0.03834, 0.03868", \
-            "0.04072, 0.03802, 0.03711, 0.03785, 0.03828", \
-            "0.04371, 0.04017, 0.03799, 0.03813, 0.03865", \
-            "0.06322, 0.0564, 0.04811, 0.04531, 0.04479", \
-            "0.08537, 0.07708, 0.06358, 0.05733, 0.05522" \
+            "0.03335, 0.0327, 0.03199, 0.03274, 0.03302", \
+            "0.03506, 0.03245, 0.03182, 0.03259, 0.03301", \
+            "0.03742, 0.03409, 0.03246, 0.03279, 0.0334", \
+            "0.05222, 0.04633, 0.04053, 0.03898, 0.03893", \
+            "0.07109, 0.0636, 0.05357, 0.04972, 0.04864" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02757, 0.02658, 0.02675, 0.02761, 0.02831", \
-            "0.02759, 0.0262, 0.02618, 0.02709, 0.02751", \
-            "0.03102, 0.02844, 0.02708, 0.02723, 0.02784", \
-            "0.04944, 0.04317, 0.03675, 0.03419, 0.03352", \
-            "0.07178, 0.0636, 0.05204, 0.04646, 0.04404" \
+            "0.02464, 0.02363, 0.02387, 0.02469, 0.02526", \
+            "0.02464, 0.02346, 0.0237, 0.02437, 0.0246", \
+            "0.02707, 0.02494, 0.02413, 0.02452, 0.02526", \
+            "0.0418, 0.0365, 0.03205, 0.03048, 0.03027", \
+            "0.06119, 0.0538, 0.04525, 0.04151, 0.04007" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03706, 0.03895, 0.03798, 0.03872, 0.03907", \
-            "0.04116, 0.03842, 0.03753, 0.03826, 0.03869", \
-            "0.04412, 0.04058, 0.0384, 0.03855, 0.03906", \
-            "0.06363, 0.05682, 0.04853, 0.04574, 0.04521", \
-            "0.0858, 0.0775, 0.06401, 0.05776, 0.05565" \
+            "0.03575, 0.03544, 0.03466, 0.0354, 0.03563", \
+            "0.03771, 0.03511, 0.03444, 0.03523, 0.0356", \
+            "0.04004, 0.03671, 0.03507, 0.0354, 0.03604", \
+            "0.05478, 0.04889, 0.0431, 0.04156, 0.04153", \
+            "0.07364, 0.06615, 0.05613, 0.0523, 0.05122" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02796, 0.02704, 0.0269, 0.02806, 0.02868", \
-            "0.02761, 0.02624, 0.02626, 0.02728, 0.02738", \
-            "0.03112, 0.02893, 0.02803, 0.02844, 0.02929", \
-            "0.05435, 0.04904, 0.04438, 0.04275, 0.04246", \
-            "0.08658, 0.07921, 0.07031, 0.06637, 0.06486" \
+            "0.02373, 0.02274, 0.02315, 0.02386, 0.02455", \
+            "0.02361, 0.02241, 0.02251, 0.02358, 0.02379", \
+            "0.03, 0.02711, 0.02556, 0.02564, 0.02639", \
+            "0.05816, 0.05151, 0.04466, 0.042, 0.04128", \
+            "0.09338, 0.0849, 0.07274, 0.06706, 0.06474" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0528, 0.05425, 0.0528, 0.0541, 0.05504", \
-            "0.05618, 0.05352, 0.05266, 0.05353, 0.05379", \
-            "0.0599, 0.05645, 0.05466, 0.05506, 0.05563", \
-            "0.08345, 0.07756, 0.07144, 0.06978, 0.06976", \
-            "0.1153, 0.1078, 0.09736, 0.09323, 0.09208" \
+            "0.03976, 0.03836, 0.03791, 0.03845, 0.03869", \
+            "0.04073, 0.03818, 0.03758, 0.0385, 0.03875", \
+            "0.0472, 0.04329, 0.04085, 0.04089, 0.04145", \
+            "0.0767, 0.06952, 0.06062, 0.05761, 0.05695", \
+            "0.1121, 0.1036, 0.0893, 0.08266, 0.08044" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04339, 0.0473, 0.04579, 0.04804, 0.04907", \
-            "0.04806, 0.04684, 0.047, 0.04789, 0.04795", \
-            "0.04973, 0.04836, 0.04842, 0.04937, 0.04972", \
-            "0.05882, 0.05723, 0.05705, 0.05782, 0.05858", \
-            "0.07236, 0.07046, 0.06984, 0.07045, 0.07115" \
+            "0.0382, 0.03909, 0.03934, 0.03997, 0.041", \
+            "0.04055, 0.03938, 0.03963, 0.04042, 0.04088", \
+            "0.04248, 0.04131, 0.04155, 0.04242, 0.04315", \
+            "0.05168, 0.05056, 0.05044, 0.05116, 0.05172", \
+            "0.06543, 0.06343, 0.0628, 0.0634, 0.06402" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03169, 0.03566, 0.03433, 0.0356, 0.03618", \
-            "0.03766, 0.03493, 0.03416, 0.03485, 0.03538", \
-            "0.03893, 0.03613, 0.03527, 0.03605, 0.03643", \
-            "0.04748, 0.04458, 0.0435, 0.04422, 0.04486", \
-            "0.0607, 0.05758, 0.05616, 0.05673, 0.05741" \
+            "0.03027, 0.03048, 0.02972, 0.03039, 0.031", \
+            "0.03287, 0.03026, 0.02969, 0.03046, 0.03065", \
+            "0.03414, 0.03157, 0.03103, 0.03185, 0.03253", \
+            "0.04315, 0.0404, 0.03957, 0.04028, 0.04095", \
+            "0.05746, 0.05434, 0.05294, 0.05332, 0.05408" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03567, 0.03717, 0.03634, 0.03805, 0.03887", \
-            "0.03783, 0.03654, 0.03663, 0.03759, 0.03766", \
-            "0.04043, 0.03865, 0.03823, 0.03891, 0.03951", \
-            "0.05658, 0.05314, 0.05072, 0.05028, 0.05052", \
-            "0.07947, 0.07483, 0.07007, 0.06841, 0.06801" \
+            "0.03097, 0.03091, 0.03124, 0.03192, 0.03277", \
+            "0.03208, 0.03089, 0.03107, 0.032, 0.03233", \
+            "0.03624, 0.03421, 0.03356, 0.03403, 0.03477", \
+            "0.05492, 0.05103, 0.04755, 0.04658, 0.0465", \
+            "0.0794, 0.07416, 0.06777, 0.06523, 0.06438" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04224, 0.04496, 0.04357, 0.04485, 0.04561", \
-            "0.04692, 0.04423, 0.04341, 0.04419, 0.04459", \
-            "0.04942, 0.04629, 0.04496, 0.04556, 0.04603", \
-            "0.06547, 0.06107, 0.05747, 0.057, 0.05731", \
-            "0.08801, 0.0827, 0.07676, 0.07498, 0.07474" \
+            "0.03502, 0.03442, 0.03382, 0.03442, 0.03484", \
+            "0.0368, 0.03422, 0.03364, 0.03448, 0.0347", \
+            "0.04067, 0.03743, 0.03594, 0.03637, 0.03699", \
+            "0.05992, 0.05496, 0.05009, 0.04894, 0.04895", \
+            "0.0848, 0.07895, 0.07112, 0.06799, 0.06726" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00378;
-      rise_capacitance : 0.003776;
-      rise_capacitance_range (0.002856, 0.004672);
-      fall_capacitance : 0.003784;
-      fall_capacitance_range (0.002834, 0.004673);
+      capacitance : 0.003544;
+      rise_capacitance : 0.003577;
+      rise_capacitance_range (0.003238, 0.003911);
+      fall_capacitance : 0.003512;
+      fall_capacitance_range (0.00317, 0.003852);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001891");
+          values ("-0.002229");
         }
         fall_power (scalar) {
-          values ("0.002114");
+          values ("0.002258");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003777;
-      rise_capacitance_range (0.002856, 0.004676);
-      fall_capacitance : 0.003786;
-      fall_capacitance_range (0.002834, 0.004676);
+      capacitance : 0.003419;
+      rise_capacitance : 0.003452;
+      rise_capacitance_range (0.003065, 0.003834);
+      fall_capacitance : 0.003386;
+      fall_capacitance_range (0.002997, 0.003775);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002682");
+          values ("-0.002898");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002917");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01118;
-      rise_capacitance : 0.0112;
-      rise_capacitance_range (0.01061, 0.0121);
-      fall_capacitance : 0.01115;
-      fall_capacitance_range (0.01054, 0.01204);
+      capacitance : 0.007281;
+      rise_capacitance : 0.007246;
+      rise_capacitance_range (0.005782, 0.008702);
+      fall_capacitance : 0.007315;
+      fall_capacitance_range (0.005961, 0.008703);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002518");
+          values ("-0.001273");
         }
         fall_power (scalar) {
-          values ("0.01676");
+          values ("0.01122");
         }
       }
     }

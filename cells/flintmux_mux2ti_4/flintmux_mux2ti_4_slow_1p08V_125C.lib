@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 27.216;
-    cell_leakage_power : 1916;
+    area : 21.7728;
+    cell_leakage_power : 1928;
     leakage_power () {
-      value : 2159;
+      value : 2144;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2425;
+      value : 2406;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2221;
+      value : 2217;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1796;
+      value : 1767;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1529;
+      value : 1509;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2488;
+      value : 2479;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1222;
+      value : 1323;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1489;
+      value : 1581;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2658, 0.3037, 0.393, 0.5763, 0.9681", \
-            "0.2962, 0.3344, 0.4237, 0.6071, 0.9984", \
-            "0.39, 0.4281, 0.5174, 0.7013, 1.093", \
-            "0.7007, 0.7484, 0.8491, 1.036, 1.426", \
-            "0.9523, 1.011, 1.135, 1.332, 1.721" \
+            "0.24, 0.2768, 0.3629, 0.5435, 0.9347", \
+            "0.2713, 0.3083, 0.3947, 0.5758, 0.9664", \
+            "0.3607, 0.3977, 0.484, 0.6655, 1.056", \
+            "0.6426, 0.6872, 0.7831, 0.9676, 1.357", \
+            "0.8845, 0.9385, 1.051, 1.244, 1.633" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0816, 0.106, 0.1871, 0.4183, 0.9673", \
-            "0.08183, 0.1063, 0.1876, 0.4187, 0.9673", \
-            "0.08186, 0.1063, 0.188, 0.4187, 0.9673", \
-            "0.1308, 0.1523, 0.2175, 0.4297, 0.9687", \
-            "0.1891, 0.2129, 0.2747, 0.4597, 0.979" \
+            "0.06875, 0.09299, 0.1756, 0.4106, 0.9621", \
+            "0.06892, 0.09307, 0.1762, 0.4109, 0.9622", \
+            "0.06901, 0.09337, 0.1763, 0.411, 0.962", \
+            "0.09978, 0.1223, 0.1964, 0.4184, 0.9635", \
+            "0.1414, 0.1649, 0.2334, 0.4382, 0.9703" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3553, 0.3997, 0.4963, 0.6742, 1.018", \
-            "0.3841, 0.4268, 0.5233, 0.7007, 1.044", \
-            "0.4716, 0.5142, 0.6107, 0.7887, 1.132", \
-            "0.7937, 0.8415, 0.9452, 1.126, 1.47", \
-            "1.059, 1.116, 1.238, 1.431, 1.78" \
+            "0.3192, 0.3618, 0.454, 0.6251, 0.9648", \
+            "0.3503, 0.3918, 0.4848, 0.6566, 0.9958", \
+            "0.4312, 0.4727, 0.5656, 0.7377, 1.077", \
+            "0.701, 0.7473, 0.8476, 1.024, 1.364", \
+            "0.9342, 0.9874, 1.102, 1.289, 1.632" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1042, 0.1305, 0.2023, 0.3833, 0.8074", \
-            "0.1047, 0.1298, 0.2028, 0.3836, 0.8072", \
-            "0.1049, 0.1301, 0.2027, 0.3838, 0.8074", \
-            "0.1446, 0.1657, 0.2275, 0.3958, 0.8103", \
-            "0.2049, 0.2267, 0.2841, 0.4337, 0.8299" \
+            "0.09018, 0.114, 0.1854, 0.368, 0.7975", \
+            "0.09024, 0.1141, 0.1855, 0.3683, 0.7976", \
+            "0.09023, 0.1142, 0.1859, 0.3684, 0.7976", \
+            "0.1161, 0.1383, 0.2046, 0.3782, 0.8004", \
+            "0.1561, 0.1784, 0.2415, 0.405, 0.8136" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2653, 0.3032, 0.3924, 0.5756, 0.9674", \
-            "0.2955, 0.3336, 0.4228, 0.6062, 0.9975", \
-            "0.3896, 0.4276, 0.5168, 0.7006, 1.092", \
-            "0.7005, 0.7482, 0.8489, 1.035, 1.425", \
-            "0.9522, 1.011, 1.135, 1.332, 1.72" \
+            "0.2363, 0.2727, 0.3584, 0.539, 0.9302", \
+            "0.2686, 0.3052, 0.3911, 0.5721, 0.9627", \
+            "0.3594, 0.3959, 0.4818, 0.6632, 1.054", \
+            "0.6427, 0.6872, 0.7829, 0.9672, 1.357", \
+            "0.8849, 0.9388, 1.052, 1.244, 1.634" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.08152, 0.106, 0.187, 0.4183, 0.9673", \
-            "0.08175, 0.1062, 0.1875, 0.4186, 0.9673", \
-            "0.0818, 0.1062, 0.1879, 0.4187, 0.9672", \
-            "0.1308, 0.1523, 0.2175, 0.4297, 0.9687", \
-            "0.1891, 0.2129, 0.2747, 0.4597, 0.979" \
+            "0.068, 0.09214, 0.1751, 0.4104, 0.9621", \
+            "0.06805, 0.0923, 0.1756, 0.4108, 0.9622", \
+            "0.06828, 0.09255, 0.1757, 0.4108, 0.962", \
+            "0.09954, 0.1218, 0.1959, 0.4184, 0.9636", \
+            "0.1412, 0.1648, 0.233, 0.4381, 0.9705" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3552, 0.3997, 0.4963, 0.6736, 1.018", \
-            "0.3844, 0.427, 0.5236, 0.7007, 1.044", \
-            "0.4718, 0.5144, 0.611, 0.7887, 1.132", \
-            "0.7939, 0.8416, 0.9453, 1.126, 1.47", \
-            "1.059, 1.116, 1.238, 1.431, 1.78" \
+            "0.3249, 0.3677, 0.46, 0.6312, 0.971", \
+            "0.355, 0.3967, 0.4899, 0.6618, 1.001", \
+            "0.4349, 0.4765, 0.5696, 0.7418, 1.081", \
+            "0.7033, 0.7496, 0.8501, 1.027, 1.367", \
+            "0.936, 0.9893, 1.103, 1.291, 1.634" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1042, 0.1305, 0.2024, 0.3833, 0.8074", \
-            "0.1048, 0.1298, 0.2028, 0.3836, 0.8072", \
-            "0.105, 0.1302, 0.2027, 0.3839, 0.8074", \
-            "0.1445, 0.1656, 0.2274, 0.3957, 0.8103", \
-            "0.2049, 0.2266, 0.2841, 0.4337, 0.83" \
+            "0.09037, 0.1143, 0.1857, 0.3683, 0.7975", \
+            "0.09043, 0.1144, 0.1858, 0.3685, 0.7976", \
+            "0.09048, 0.1144, 0.1861, 0.3687, 0.7976", \
+            "0.1162, 0.1385, 0.205, 0.3787, 0.8006", \
+            "0.156, 0.1784, 0.2415, 0.4052, 0.8141" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.267, 0.3049, 0.394, 0.577, 0.9692", \
-            "0.2992, 0.3372, 0.4266, 0.6101, 1.001", \
-            "0.3896, 0.4276, 0.5169, 0.7008, 1.092", \
-            "0.6854, 0.7304, 0.8289, 1.016, 1.407", \
-            "0.9441, 0.9982, 1.114, 1.31, 1.701" \
+            "0.2064, 0.2429, 0.3288, 0.5095, 0.9003", \
+            "0.2366, 0.2733, 0.3592, 0.5401, 0.9307", \
+            "0.3317, 0.3682, 0.454, 0.6353, 1.026", \
+            "0.6029, 0.6527, 0.7543, 0.9385, 1.327", \
+            "0.8134, 0.8744, 1.001, 1.197, 1.584" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07678, 0.1014, 0.184, 0.4172, 0.9672", \
-            "0.07695, 0.1016, 0.1846, 0.4173, 0.9671", \
-            "0.07704, 0.1017, 0.1845, 0.4175, 0.9672", \
-            "0.1069, 0.1297, 0.2042, 0.4252, 0.9687", \
-            "0.15, 0.1737, 0.2431, 0.4469, 0.9766" \
+            "0.06798, 0.09207, 0.175, 0.4104, 0.9619", \
+            "0.06816, 0.09227, 0.1754, 0.4108, 0.9621", \
+            "0.06875, 0.09293, 0.1754, 0.4108, 0.962", \
+            "0.124, 0.1451, 0.2096, 0.4226, 0.9643", \
+            "0.1809, 0.205, 0.2666, 0.4505, 0.9734" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3556, 0.4006, 0.4966, 0.6721, 1.014", \
-            "0.3872, 0.43, 0.5269, 0.7032, 1.045", \
-            "0.4671, 0.5099, 0.6067, 0.7833, 1.125", \
-            "0.744, 0.791, 0.8946, 1.076, 1.418", \
-            "0.9882, 1.042, 1.159, 1.352, 1.699" \
+            "0.2748, 0.3167, 0.4095, 0.5807, 0.9199", \
+            "0.3021, 0.3436, 0.4364, 0.6077, 0.9466", \
+            "0.3909, 0.4323, 0.525, 0.6968, 1.036", \
+            "0.6763, 0.7258, 0.83, 1.007, 1.346", \
+            "0.8966, 0.9555, 1.081, 1.271, 1.612" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09998, 0.1244, 0.1966, 0.3787, 0.8057", \
-            "0.1001, 0.1245, 0.1969, 0.379, 0.8055", \
-            "0.1001, 0.1245, 0.197, 0.379, 0.8057", \
-            "0.1247, 0.1476, 0.2152, 0.3888, 0.8086", \
-            "0.1658, 0.1886, 0.2532, 0.4174, 0.824" \
+            "0.09017, 0.1139, 0.1852, 0.368, 0.7975", \
+            "0.09026, 0.114, 0.1856, 0.3684, 0.7976", \
+            "0.09025, 0.1141, 0.1857, 0.3683, 0.7975", \
+            "0.1416, 0.161, 0.2186, 0.3847, 0.802", \
+            "0.203, 0.2237, 0.2771, 0.4213, 0.8198" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3282, 0.3901, 0.4787, 0.662, 1.055", \
-            "0.3842, 0.4226, 0.5124, 0.6971, 1.089", \
-            "0.4798, 0.5181, 0.6079, 0.7924, 1.184", \
-            "0.6791, 0.7175, 0.8072, 0.9913, 1.383", \
-            "0.8273, 0.8659, 0.9558, 1.14, 1.531" \
+            "0.2683, 0.3148, 0.4008, 0.5815, 0.9735", \
+            "0.314, 0.3511, 0.4373, 0.6181, 1.009", \
+            "0.4018, 0.4388, 0.5253, 0.7071, 1.098", \
+            "0.5731, 0.6102, 0.6966, 0.8779, 1.268", \
+            "0.7013, 0.7391, 0.826, 1.008, 1.398" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07699, 0.1016, 0.1842, 0.4172, 0.9671", \
-            "0.0772, 0.1016, 0.1846, 0.4175, 0.9672", \
-            "0.07714, 0.1018, 0.1847, 0.4177, 0.9671", \
-            "0.07783, 0.1023, 0.185, 0.4173, 0.967", \
-            "0.07915, 0.1035, 0.1857, 0.4175, 0.9666" \
+            "0.06875, 0.09298, 0.1756, 0.4106, 0.9619", \
+            "0.06894, 0.09323, 0.1758, 0.4107, 0.9622", \
+            "0.0689, 0.09299, 0.1758, 0.411, 0.962", \
+            "0.06951, 0.09365, 0.1762, 0.4102, 0.9618", \
+            "0.0722, 0.09607, 0.1776, 0.411, 0.9611" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.4245, 0.4669, 0.5634, 0.7391, 1.082", \
-            "0.4594, 0.5022, 0.5991, 0.776, 1.117", \
-            "0.5517, 0.5945, 0.6914, 0.8681, 1.209", \
-            "0.749, 0.7917, 0.8883, 1.064, 1.405", \
-            "0.9047, 0.9474, 1.044, 1.221, 1.561" \
+            "0.3524, 0.3937, 0.4864, 0.6575, 0.9983", \
+            "0.3889, 0.4304, 0.523, 0.6933, 1.032", \
+            "0.4683, 0.5099, 0.603, 0.7751, 1.114", \
+            "0.6334, 0.6748, 0.7675, 0.9388, 1.277", \
+            "0.7662, 0.8078, 0.9009, 1.073, 1.411" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1, 0.1244, 0.1967, 0.3786, 0.8056", \
-            "0.1001, 0.1246, 0.197, 0.379, 0.8057", \
-            "0.1002, 0.1246, 0.197, 0.379, 0.8059", \
-            "0.1001, 0.1245, 0.1967, 0.3785, 0.8056", \
-            "0.1007, 0.1249, 0.1973, 0.3789, 0.8046" \
+            "0.09037, 0.1143, 0.1856, 0.3681, 0.7976", \
+            "0.09047, 0.1144, 0.186, 0.3682, 0.7975", \
+            "0.09045, 0.1144, 0.1859, 0.3685, 0.7975", \
+            "0.08987, 0.1138, 0.1852, 0.3667, 0.7968", \
+            "0.09104, 0.1149, 0.1864, 0.3682, 0.7958" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3282, 0.3901, 0.4787, 0.662, 1.055", \
-            "0.3842, 0.4226, 0.5124, 0.6971, 1.089", \
-            "0.4798, 0.5181, 0.6079, 0.7924, 1.184", \
-            "0.6854, 0.7304, 0.8289, 1.016, 1.407", \
-            "0.9441, 0.9982, 1.114, 1.31, 1.701" \
+            "0.2683, 0.3148, 0.4008, 0.5815, 0.9735", \
+            "0.314, 0.3511, 0.4373, 0.6181, 1.009", \
+            "0.4018, 0.4388, 0.5253, 0.7071, 1.098", \
+            "0.6029, 0.6527, 0.7543, 0.9385, 1.327", \
+            "0.8134, 0.8744, 1.001, 1.197, 1.584" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07699, 0.1016, 0.1842, 0.4172, 0.9672", \
-            "0.0772, 0.1016, 0.1846, 0.4175, 0.9672", \
-            "0.07714, 0.1018, 0.1847, 0.4177, 0.9672", \
-            "0.1069, 0.1297, 0.2042, 0.4252, 0.9687", \
-            "0.15, 0.1737, 0.2431, 0.4469, 0.9766" \
+            "0.06875, 0.09298, 0.1756, 0.4106, 0.9619", \
+            "0.06894, 0.09323, 0.1758, 0.4108, 0.9622", \
+            "0.0689, 0.09299, 0.1758, 0.411, 0.962", \
+            "0.124, 0.1451, 0.2096, 0.4226, 0.9643", \
+            "0.1809, 0.205, 0.2666, 0.4505, 0.9734" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.4245, 0.4669, 0.5634, 0.7391, 1.082", \
-            "0.4594, 0.5022, 0.5991, 0.776, 1.117", \
-            "0.5517, 0.5945, 0.6914, 0.8681, 1.209", \
-            "0.749, 0.7917, 0.8946, 1.076, 1.418", \
-            "0.9882, 1.042, 1.159, 1.352, 1.699" \
+            "0.3524, 0.3937, 0.4864, 0.6575, 0.9983", \
+            "0.3889, 0.4304, 0.523, 0.6933, 1.032", \
+            "0.4683, 0.5099, 0.603, 0.7751, 1.114", \
+            "0.6763, 0.7258, 0.83, 1.007, 1.346", \
+            "0.8966, 0.9555, 1.081, 1.271, 1.612" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1, 0.1244, 0.1967, 0.3787, 0.8057", \
-            "0.1001, 0.1246, 0.197, 0.379, 0.8057", \
-            "0.1002, 0.1246, 0.197, 0.379, 0.8059", \
-            "0.1247, 0.1476, 0.2152, 0.3888, 0.8086", \
-            "0.1658, 0.1886, 0.2532, 0.4174, 0.824" \
+            "0.09037, 0.1143, 0.1856, 0.3681, 0.7976", \
+            "0.09047, 0.1144, 0.186, 0.3684, 0.7976", \
+            "0.09045, 0.1144, 0.1859, 0.3685, 0.7975", \
+            "0.1416, 0.161, 0.2186, 0.3847, 0.802", \
+            "0.203, 0.2237, 0.2771, 0.4213, 0.8198" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01606, 0.01658, 0.01723, 0.01795, 0.01833", \
-            "0.01637, 0.01643, 0.01706, 0.01774, 0.01811", \
-            "0.01618, 0.01619, 0.01668, 0.01734, 0.0178", \
-            "0.0179, 0.01711, 0.0169, 0.01723, 0.0177", \
-            "0.02116, 0.01935, 0.01832, 0.01823, 0.01853" \
+            "0.01576, 0.016, 0.0166, 0.01721, 0.01754", \
+            "0.01585, 0.01592, 0.0165, 0.01707, 0.01738", \
+            "0.0158, 0.01583, 0.01632, 0.01693, 0.01731", \
+            "0.0169, 0.01637, 0.01636, 0.01675, 0.01719", \
+            "0.01925, 0.01792, 0.01733, 0.01742, 0.01776" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01813, 0.02318, 0.0236, 0.02434, 0.02459", \
-            "0.02304, 0.02288, 0.02341, 0.02415, 0.02449", \
-            "0.02304, 0.02272, 0.0231, 0.02381, 0.02423", \
-            "0.02505, 0.02389, 0.02341, 0.02374, 0.02424", \
-            "0.02864, 0.02648, 0.02494, 0.02473, 0.02505" \
+            "0.01724, 0.01914, 0.01984, 0.0202, 0.01967", \
+            "0.01946, 0.01925, 0.01976, 0.02042, 0.02072", \
+            "0.01951, 0.01923, 0.01962, 0.02028, 0.02067", \
+            "0.02082, 0.01991, 0.01971, 0.02015, 0.02062", \
+            "0.02335, 0.02167, 0.02074, 0.0208, 0.02119" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01585, 0.01632, 0.01698, 0.0177, 0.01808", \
-            "0.01612, 0.01618, 0.01681, 0.01749, 0.01785", \
-            "0.01592, 0.01594, 0.01643, 0.01708, 0.01753", \
-            "0.01765, 0.01685, 0.01665, 0.01697, 0.01744", \
-            "0.0209, 0.01909, 0.01806, 0.01797, 0.01826" \
+            "0.01423, 0.01447, 0.01507, 0.01567, 0.01597", \
+            "0.01428, 0.01436, 0.01495, 0.01552, 0.01581", \
+            "0.0142, 0.01424, 0.01473, 0.01535, 0.01572", \
+            "0.01528, 0.01474, 0.01474, 0.01513, 0.01556", \
+            "0.01762, 0.01629, 0.0157, 0.01579, 0.01612" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01825, 0.02351, 0.02385, 0.02466, 0.02502", \
-            "0.0233, 0.02314, 0.02367, 0.0244, 0.02478", \
-            "0.0233, 0.02299, 0.02337, 0.02407, 0.0245", \
-            "0.02532, 0.02416, 0.02368, 0.02402, 0.02452", \
-            "0.02891, 0.02676, 0.02522, 0.02501, 0.02532" \
+            "0.01847, 0.021, 0.02146, 0.02211, 0.02184", \
+            "0.02105, 0.02086, 0.02136, 0.02201, 0.02232", \
+            "0.02109, 0.0208, 0.02121, 0.02187, 0.02225", \
+            "0.02238, 0.02146, 0.02127, 0.02172, 0.0222", \
+            "0.02489, 0.02321, 0.02229, 0.02236, 0.02276" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01664, 0.01711, 0.01775, 0.0185, 0.01887", \
-            "0.0164, 0.01646, 0.017, 0.01764, 0.01802", \
-            "0.01606, 0.0161, 0.01662, 0.01737, 0.01781", \
-            "0.0178, 0.01729, 0.01729, 0.01774, 0.01824", \
-            "0.02157, 0.02028, 0.01968, 0.01979, 0.02017" \
+            "0.01405, 0.01425, 0.01499, 0.01556, 0.01582", \
+            "0.01366, 0.01378, 0.01447, 0.01505, 0.01531", \
+            "0.01363, 0.01362, 0.01408, 0.01471, 0.0151", \
+            "0.01674, 0.01577, 0.01547, 0.01576, 0.01616", \
+            "0.02182, 0.01974, 0.01858, 0.01846, 0.01871" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02867, 0.03351, 0.03403, 0.0344, 0.03401", \
-            "0.03298, 0.03284, 0.03335, 0.0338, 0.03393", \
-            "0.03293, 0.03261, 0.03305, 0.03379, 0.03426", \
-            "0.03485, 0.03396, 0.03375, 0.03424, 0.03479", \
-            "0.03875, 0.0371, 0.03613, 0.03622, 0.03667" \
+            "0.02215, 0.02333, 0.02393, 0.02446, 0.02504", \
+            "0.02307, 0.02287, 0.02346, 0.02391, 0.02405", \
+            "0.02311, 0.02281, 0.02322, 0.02393, 0.02425", \
+            "0.02668, 0.02527, 0.02465, 0.02493, 0.02534", \
+            "0.03206, 0.02958, 0.02783, 0.02757, 0.02782" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02319, 0.02948, 0.03029, 0.03068, 0.03075", \
-            "0.02904, 0.02922, 0.02987, 0.0308, 0.03212", \
-            "0.02901, 0.02909, 0.02978, 0.03042, 0.03085", \
-            "0.02976, 0.0298, 0.03035, 0.03106, 0.03151", \
-            "0.0312, 0.03118, 0.03165, 0.03232, 0.03278" \
+            "0.0213, 0.02376, 0.02477, 0.02545, 0.02439", \
+            "0.02386, 0.02402, 0.02458, 0.02525, 0.02522", \
+            "0.02409, 0.02421, 0.02481, 0.02543, 0.02572", \
+            "0.0251, 0.02514, 0.02567, 0.02627, 0.02663", \
+            "0.0266, 0.02658, 0.02702, 0.02761, 0.02802" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01387, 0.02189, 0.02229, 0.02302, 0.0236", \
-            "0.02145, 0.02123, 0.02175, 0.02239, 0.02282", \
-            "0.02131, 0.02099, 0.02147, 0.02216, 0.02259", \
-            "0.02203, 0.02165, 0.02206, 0.02278, 0.02323", \
-            "0.02347, 0.02307, 0.02341, 0.02412, 0.02459" \
+            "0.01511, 0.01841, 0.01878, 0.01942, 0.01987", \
+            "0.01826, 0.01805, 0.01853, 0.01915, 0.01954", \
+            "0.0183, 0.018, 0.01848, 0.01918, 0.01955", \
+            "0.01903, 0.01872, 0.01916, 0.01982, 0.02021", \
+            "0.02054, 0.02019, 0.02055, 0.02119, 0.02162" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01992, 0.0233, 0.02402, 0.02459, 0.02481", \
-            "0.02272, 0.02284, 0.02344, 0.02422, 0.02507", \
-            "0.02254, 0.02259, 0.0232, 0.0239, 0.02433", \
-            "0.02378, 0.02354, 0.02382, 0.0244, 0.02487", \
-            "0.02638, 0.02573, 0.02566, 0.02606, 0.02648" \
+            "0.01767, 0.019, 0.01988, 0.0205, 0.02011", \
+            "0.01876, 0.0189, 0.01953, 0.02015, 0.02027", \
+            "0.01886, 0.01892, 0.01945, 0.02007, 0.02041", \
+            "0.02092, 0.02045, 0.02057, 0.02101, 0.02139", \
+            "0.02421, 0.02316, 0.0228, 0.02303, 0.02336" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02127, 0.0277, 0.02816, 0.02871, 0.0288", \
-            "0.02722, 0.02704, 0.02755, 0.02809, 0.02837", \
-            "0.02712, 0.0268, 0.02726, 0.02797, 0.02842", \
-            "0.02844, 0.0278, 0.0279, 0.02851, 0.02901", \
-            "0.03111, 0.03008, 0.02977, 0.03017, 0.03063" \
+            "0.01863, 0.02087, 0.02135, 0.02194, 0.02245", \
+            "0.02067, 0.02046, 0.021, 0.02153, 0.02179", \
+            "0.0207, 0.02041, 0.02085, 0.02156, 0.0219", \
+            "0.02286, 0.022, 0.02191, 0.02237, 0.02278", \
+            "0.0263, 0.02489, 0.02419, 0.02438, 0.02472" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003531;
-      rise_capacitance : 0.003529;
-      rise_capacitance_range (0.002695, 0.004341);
-      fall_capacitance : 0.003532;
-      fall_capacitance_range (0.002673, 0.004338);
+      capacitance : 0.003216;
+      rise_capacitance : 0.003253;
+      rise_capacitance_range (0.002936, 0.003562);
+      fall_capacitance : 0.00318;
+      fall_capacitance_range (0.002869, 0.003491);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001187");
+          values ("-0.001302");
         }
         fall_power (scalar) {
-          values ("0.00132");
+          values ("0.001334");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003532;
-      rise_capacitance : 0.003531;
-      rise_capacitance_range (0.002694, 0.004344);
-      fall_capacitance : 0.003534;
-      fall_capacitance_range (0.002672, 0.004341);
+      capacitance : 0.003091;
+      rise_capacitance : 0.003128;
+      rise_capacitance_range (0.002763, 0.003486);
+      fall_capacitance : 0.003055;
+      fall_capacitance_range (0.002695, 0.003414);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001708");
+          values ("-0.001751");
         }
         fall_power (scalar) {
-          values ("0.001835");
+          values ("0.001772");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01053;
-      rise_capacitance : 0.01056;
-      rise_capacitance_range (0.009975, 0.01141);
-      fall_capacitance : 0.0105;
-      fall_capacitance_range (0.009906, 0.01134);
+      capacitance : 0.00679;
+      rise_capacitance : 0.006759;
+      rise_capacitance_range (0.005464, 0.008047);
+      fall_capacitance : 0.00682;
+      fall_capacitance_range (0.005629, 0.008047);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001295");
+          values ("-0.0006866");
         }
         fall_power (scalar) {
-          values ("0.01075");
+          values ("0.007011");
         }
       }
     }

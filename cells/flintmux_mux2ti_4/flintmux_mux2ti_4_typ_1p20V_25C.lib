@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 27.216;
-    cell_leakage_power : 367.3;
+    area : 21.7728;
+    cell_leakage_power : 354.2;
     leakage_power () {
-      value : 441.2;
+      value : 417.5;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 433.7;
+      value : 429.7;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 434.7;
+      value : 413.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 309.7;
+      value : 307;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 317.8;
+      value : 315.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 427.2;
+      value : 425.6;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 291;
+      value : 266.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 283.5;
+      value : 257.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1647, 0.1886, 0.2455, 0.3627, 0.6124", \
-            "0.1945, 0.2184, 0.2754, 0.3927, 0.6423", \
-            "0.2863, 0.3102, 0.367, 0.4844, 0.7341", \
-            "0.5134, 0.5462, 0.6183, 0.7407, 0.9895", \
-            "0.686, 0.7242, 0.8131, 0.9483, 1.196" \
+            "0.1506, 0.1738, 0.2288, 0.3443, 0.5932", \
+            "0.1788, 0.2021, 0.2573, 0.3733, 0.6227", \
+            "0.2596, 0.2833, 0.3386, 0.4547, 0.7039", \
+            "0.4625, 0.4931, 0.5602, 0.681, 0.9297", \
+            "0.626, 0.6617, 0.7425, 0.8723, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05031, 0.06645, 0.1194, 0.2692, 0.6242", \
-            "0.05041, 0.06659, 0.1198, 0.2696, 0.6243", \
-            "0.05416, 0.069, 0.1208, 0.2699, 0.6242", \
-            "0.1018, 0.1167, 0.1594, 0.2874, 0.6289", \
-            "0.1453, 0.1608, 0.2071, 0.3178, 0.6393" \
+            "0.04285, 0.05883, 0.1126, 0.2646, 0.6212", \
+            "0.04296, 0.05884, 0.113, 0.2647, 0.6212", \
+            "0.04599, 0.06112, 0.1139, 0.2649, 0.6213", \
+            "0.077, 0.0924, 0.139, 0.2766, 0.6244", \
+            "0.1102, 0.1263, 0.1727, 0.2964, 0.6321" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2248, 0.2579, 0.3187, 0.4276, 0.6354", \
-            "0.2573, 0.2838, 0.3446, 0.4535, 0.6613", \
-            "0.3428, 0.3693, 0.4299, 0.5393, 0.7474", \
-            "0.5892, 0.6212, 0.6928, 0.8085, 1.019", \
-            "0.7738, 0.8103, 0.8957, 1.024, 1.239" \
+            "0.2066, 0.2353, 0.2935, 0.3991, 0.6033", \
+            "0.2354, 0.2613, 0.3198, 0.4259, 0.6306", \
+            "0.3086, 0.3344, 0.3928, 0.4991, 0.7038", \
+            "0.5084, 0.5389, 0.6067, 0.72, 0.9271", \
+            "0.6707, 0.7052, 0.7836, 0.9066, 1.118" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06586, 0.08233, 0.1274, 0.2372, 0.4912", \
-            "0.0663, 0.08214, 0.1275, 0.2378, 0.4915", \
-            "0.06659, 0.08257, 0.1281, 0.2379, 0.4913", \
-            "0.113, 0.1262, 0.1645, 0.2602, 0.5019", \
-            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
+            "0.05782, 0.07286, 0.117, 0.2271, 0.4844", \
+            "0.05786, 0.07294, 0.1172, 0.2274, 0.4847", \
+            "0.05854, 0.07348, 0.1176, 0.2279, 0.4847", \
+            "0.08786, 0.1018, 0.1425, 0.2445, 0.492", \
+            "0.12, 0.1337, 0.174, 0.2689, 0.5059" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1644, 0.1882, 0.2451, 0.3623, 0.612", \
-            "0.1941, 0.218, 0.2749, 0.3922, 0.6417", \
-            "0.2861, 0.31, 0.3668, 0.4841, 0.7338", \
-            "0.5133, 0.5461, 0.6182, 0.7406, 0.9894", \
-            "0.6859, 0.7242, 0.813, 0.9482, 1.196" \
+            "0.1479, 0.1709, 0.2257, 0.3412, 0.5899", \
+            "0.1772, 0.2003, 0.2552, 0.3711, 0.6204", \
+            "0.2591, 0.2826, 0.3377, 0.4536, 0.7029", \
+            "0.4626, 0.4932, 0.5602, 0.6809, 0.9297", \
+            "0.6261, 0.6619, 0.7427, 0.8724, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05027, 0.06641, 0.1194, 0.2692, 0.6242", \
-            "0.05035, 0.06654, 0.1197, 0.2696, 0.6243", \
-            "0.05414, 0.06905, 0.1208, 0.2698, 0.6242", \
-            "0.1019, 0.1168, 0.1594, 0.2874, 0.6289", \
-            "0.1453, 0.1609, 0.2071, 0.3178, 0.6393" \
+            "0.04237, 0.05826, 0.1122, 0.2644, 0.6212", \
+            "0.04246, 0.05828, 0.1125, 0.2646, 0.6212", \
+            "0.04571, 0.06081, 0.1135, 0.2649, 0.6213", \
+            "0.07694, 0.09222, 0.1387, 0.2766, 0.6245", \
+            "0.1102, 0.1262, 0.1726, 0.2963, 0.6322" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2248, 0.2579, 0.3187, 0.4274, 0.6353", \
-            "0.2574, 0.284, 0.3448, 0.4535, 0.6613", \
-            "0.3429, 0.3694, 0.4301, 0.5393, 0.7474", \
-            "0.5893, 0.6213, 0.6929, 0.8087, 1.019", \
-            "0.7739, 0.8104, 0.8958, 1.024, 1.239" \
+            "0.2104, 0.2389, 0.2972, 0.4028, 0.6071", \
+            "0.2381, 0.2641, 0.3227, 0.4289, 0.6335", \
+            "0.3105, 0.3364, 0.395, 0.5013, 0.706", \
+            "0.5096, 0.5401, 0.608, 0.7214, 0.9286", \
+            "0.6717, 0.7061, 0.7845, 0.9076, 1.119" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06589, 0.08237, 0.1274, 0.2371, 0.4912", \
-            "0.06633, 0.0821, 0.1275, 0.2378, 0.4915", \
-            "0.06661, 0.08258, 0.1281, 0.2379, 0.4913", \
-            "0.113, 0.1263, 0.1645, 0.2602, 0.5019", \
-            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
+            "0.05788, 0.07299, 0.1171, 0.2273, 0.4845", \
+            "0.05791, 0.07305, 0.1174, 0.2278, 0.4847", \
+            "0.05863, 0.07361, 0.1177, 0.2279, 0.4847", \
+            "0.0878, 0.1018, 0.1426, 0.2446, 0.4924", \
+            "0.1199, 0.1337, 0.174, 0.269, 0.5062" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1657, 0.1895, 0.2464, 0.3635, 0.6128", \
-            "0.1948, 0.2187, 0.2757, 0.3931, 0.6429", \
-            "0.2777, 0.3017, 0.3587, 0.4762, 0.7259", \
-            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
-            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
+            "0.1289, 0.1519, 0.2068, 0.3224, 0.5714", \
+            "0.1588, 0.1818, 0.2367, 0.3526, 0.6017", \
+            "0.2468, 0.271, 0.3263, 0.442, 0.6912", \
+            "0.438, 0.4718, 0.5451, 0.6663, 0.9138", \
+            "0.5815, 0.6206, 0.7115, 0.847, 1.093" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04749, 0.0637, 0.1175, 0.2684, 0.6242", \
-            "0.04764, 0.06373, 0.1179, 0.2689, 0.6243", \
-            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
-            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
-            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
+            "0.04237, 0.05827, 0.1122, 0.2644, 0.6212", \
+            "0.04243, 0.05833, 0.1125, 0.2645, 0.6214", \
+            "0.05021, 0.06414, 0.1147, 0.2653, 0.6215", \
+            "0.09745, 0.1126, 0.1543, 0.2818, 0.6259", \
+            "0.1407, 0.1569, 0.2024, 0.3109, 0.635" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2258, 0.2587, 0.3193, 0.4278, 0.634", \
-            "0.2575, 0.2841, 0.3451, 0.4541, 0.6605", \
-            "0.3302, 0.3567, 0.4176, 0.5267, 0.7333", \
-            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
-            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
+            "0.178, 0.2052, 0.2638, 0.3693, 0.5734", \
+            "0.2055, 0.2314, 0.2899, 0.3956, 0.5998", \
+            "0.2913, 0.3169, 0.3752, 0.4813, 0.6857", \
+            "0.4992, 0.5321, 0.6048, 0.7192, 0.9255", \
+            "0.6551, 0.6925, 0.7797, 0.9082, 1.118" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06366, 0.07904, 0.1239, 0.2339, 0.4899", \
-            "0.06372, 0.07908, 0.1241, 0.2345, 0.49", \
-            "0.06402, 0.07943, 0.1244, 0.2347, 0.49", \
-            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
-            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
+            "0.05782, 0.07283, 0.1169, 0.2271, 0.4844", \
+            "0.05784, 0.07286, 0.1171, 0.2274, 0.4846", \
+            "0.06057, 0.07472, 0.1181, 0.2279, 0.4845", \
+            "0.1122, 0.1247, 0.1597, 0.2524, 0.4953", \
+            "0.1578, 0.1705, 0.2073, 0.2877, 0.5119" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
-            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
-            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
-            "0.4541, 0.4782, 0.5355, 0.6533, 0.9032", \
-            "0.5512, 0.5757, 0.6334, 0.7513, 1.001" \
+            "0.153, 0.1983, 0.2533, 0.3688, 0.6179", \
+            "0.2088, 0.2321, 0.2872, 0.4026, 0.6519", \
+            "0.2721, 0.2953, 0.3506, 0.4668, 0.7163", \
+            "0.3873, 0.4108, 0.4661, 0.5823, 0.8314", \
+            "0.4747, 0.4989, 0.5551, 0.6715, 0.921" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
-            "0.04773, 0.0639, 0.1179, 0.2689, 0.6242", \
-            "0.04796, 0.06409, 0.118, 0.2689, 0.6242", \
-            "0.04868, 0.06473, 0.1185, 0.2688, 0.624", \
-            "0.05061, 0.06647, 0.1197, 0.2694, 0.6242" \
+            "0.04287, 0.05881, 0.1126, 0.2646, 0.6212", \
+            "0.04292, 0.05881, 0.1128, 0.265, 0.6214", \
+            "0.04278, 0.05884, 0.113, 0.265, 0.6212", \
+            "0.04404, 0.05988, 0.1133, 0.2645, 0.6206", \
+            "0.04756, 0.06306, 0.1152, 0.2656, 0.6214" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
-            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
-            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
-            "0.507, 0.5335, 0.5944, 0.7034, 0.9094", \
-            "0.6109, 0.6375, 0.6985, 0.8077, 1.014" \
+            "0.2281, 0.254, 0.3125, 0.4179, 0.6218", \
+            "0.261, 0.2869, 0.3454, 0.4505, 0.6558", \
+            "0.3173, 0.3433, 0.4019, 0.5083, 0.713", \
+            "0.4301, 0.456, 0.5144, 0.6204, 0.8244", \
+            "0.5209, 0.5469, 0.6057, 0.712, 0.9166" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06369, 0.07908, 0.1239, 0.234, 0.4897", \
-            "0.06379, 0.07918, 0.1242, 0.2346, 0.4898", \
-            "0.06381, 0.07918, 0.1242, 0.2342, 0.4901", \
-            "0.06386, 0.07921, 0.1242, 0.2342, 0.4892", \
-            "0.06456, 0.07991, 0.1248, 0.2349, 0.4896" \
+            "0.05788, 0.07298, 0.1171, 0.2273, 0.4844", \
+            "0.05793, 0.07303, 0.1173, 0.2274, 0.4845", \
+            "0.05779, 0.07291, 0.1173, 0.2273, 0.4845", \
+            "0.05769, 0.07283, 0.1171, 0.2268, 0.4831", \
+            "0.05913, 0.07425, 0.1183, 0.2282, 0.4843" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
-            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
-            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
-            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
-            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
+            "0.153, 0.1983, 0.2533, 0.3688, 0.6179", \
+            "0.2088, 0.2321, 0.2872, 0.4026, 0.6519", \
+            "0.2721, 0.2953, 0.3506, 0.4668, 0.7163", \
+            "0.438, 0.4718, 0.5451, 0.6663, 0.9138", \
+            "0.5815, 0.6206, 0.7115, 0.847, 1.093" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
-            "0.04773, 0.0639, 0.1179, 0.2689, 0.6243", \
-            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
-            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
-            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
+            "0.04287, 0.05881, 0.1126, 0.2646, 0.6212", \
+            "0.04292, 0.05881, 0.1128, 0.265, 0.6214", \
+            "0.05021, 0.06414, 0.1147, 0.2653, 0.6215", \
+            "0.09745, 0.1126, 0.1543, 0.2818, 0.6259", \
+            "0.1407, 0.1569, 0.2024, 0.3109, 0.635" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
-            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
-            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
-            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
-            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
+            "0.2281, 0.254, 0.3125, 0.4179, 0.6218", \
+            "0.261, 0.2869, 0.3454, 0.4505, 0.6558", \
+            "0.3173, 0.3433, 0.4019, 0.5083, 0.713", \
+            "0.4992, 0.5321, 0.6048, 0.7192, 0.9255", \
+            "0.6551, 0.6925, 0.7797, 0.9082, 1.118" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06369, 0.07908, 0.1239, 0.234, 0.4899", \
-            "0.06379, 0.07918, 0.1242, 0.2346, 0.49", \
-            "0.06402, 0.07943, 0.1244, 0.2347, 0.4901", \
-            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
-            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
+            "0.05788, 0.07298, 0.1171, 0.2273, 0.4844", \
+            "0.05793, 0.07303, 0.1173, 0.2274, 0.4846", \
+            "0.06057, 0.07472, 0.1181, 0.2279, 0.4845", \
+            "0.1122, 0.1247, 0.1597, 0.2524, 0.4953", \
+            "0.1578, 0.1705, 0.2073, 0.2877, 0.5119" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01842, 0.02094, 0.02162, 0.02257, 0.02307", \
-            "0.02081, 0.02066, 0.02134, 0.02221, 0.02266", \
-            "0.02107, 0.02064, 0.02089, 0.02162, 0.02222", \
-            "0.02688, 0.02436, 0.02292, 0.02279, 0.02316", \
-            "0.0349, 0.03065, 0.02718, 0.02605, 0.02595" \
+            "0.01911, 0.02036, 0.02101, 0.02182, 0.02226", \
+            "0.02034, 0.02023, 0.02088, 0.0218, 0.02198", \
+            "0.02061, 0.02028, 0.02062, 0.02131, 0.02181", \
+            "0.02464, 0.02277, 0.02194, 0.02205, 0.02249", \
+            "0.0311, 0.02762, 0.02536, 0.02475, 0.02485" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0152, 0.0296, 0.02979, 0.03069, 0.03095", \
-            "0.02992, 0.02907, 0.02946, 0.03033, 0.0309", \
-            "0.03022, 0.0291, 0.02912, 0.02988, 0.03043", \
-            "0.03689, 0.03367, 0.03145, 0.03123, 0.03165", \
-            "0.04534, 0.04062, 0.03592, 0.03454, 0.03447" \
+            "0.01618, 0.02493, 0.0252, 0.02606, 0.02635", \
+            "0.02553, 0.02468, 0.02509, 0.02591, 0.02622", \
+            "0.02583, 0.02478, 0.02491, 0.02564, 0.02619", \
+            "0.0303, 0.02772, 0.02639, 0.02652, 0.02703", \
+            "0.03689, 0.03296, 0.0299, 0.02926, 0.02946" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01828, 0.02062, 0.02131, 0.02225, 0.02275", \
-            "0.02049, 0.02035, 0.02102, 0.0219, 0.02234", \
-            "0.02075, 0.02032, 0.02057, 0.0213, 0.02189", \
-            "0.02656, 0.02404, 0.0226, 0.02246, 0.02282", \
-            "0.03458, 0.03033, 0.02685, 0.02572, 0.02561" \
+            "0.01736, 0.01833, 0.01901, 0.0198, 0.0202", \
+            "0.01825, 0.01816, 0.01883, 0.01978, 0.01988", \
+            "0.01849, 0.01817, 0.01852, 0.01922, 0.01971", \
+            "0.02251, 0.02065, 0.01982, 0.01993, 0.02036", \
+            "0.02897, 0.0255, 0.02323, 0.02262, 0.02272" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01527, 0.02992, 0.03015, 0.031, 0.03136", \
-            "0.03024, 0.02944, 0.0298, 0.03067, 0.03119", \
-            "0.03054, 0.02943, 0.02944, 0.03022, 0.03078", \
-            "0.03723, 0.03401, 0.0318, 0.03157, 0.03199", \
-            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482" \
+            "0.01722, 0.02699, 0.02731, 0.02812, 0.02828", \
+            "0.02759, 0.02676, 0.02718, 0.028, 0.02829", \
+            "0.02786, 0.02683, 0.02694, 0.02767, 0.02823", \
+            "0.0323, 0.02974, 0.0284, 0.02855, 0.02906", \
+            "0.0389, 0.03496, 0.03191, 0.03127, 0.0315" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01891, 0.0213, 0.02197, 0.02293, 0.02315", \
-            "0.02057, 0.02044, 0.02106, 0.02216, 0.02238", \
-            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216", \
-            "0.02712, 0.02528, 0.02442, 0.02456, 0.02504", \
-            "0.03757, 0.03412, 0.03176, 0.03112, 0.03125" \
+            "0.01721, 0.01782, 0.01862, 0.01938, 0.01974", \
+            "0.01729, 0.01722, 0.018, 0.01881, 0.01906", \
+            "0.0184, 0.01784, 0.01801, 0.0187, 0.01915", \
+            "0.02752, 0.02467, 0.02305, 0.02283, 0.02315", \
+            "0.03993, 0.03532, 0.03158, 0.03041, 0.03027" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02799, 0.04235, 0.04262, 0.04352, 0.04492", \
-            "0.04236, 0.04151, 0.04182, 0.04279, 0.04336", \
-            "0.04281, 0.04171, 0.04182, 0.04268, 0.0434", \
-            "0.04964, 0.04702, 0.04566, 0.04582, 0.04639", \
-            "0.06025, 0.05634, 0.05313, 0.05244, 0.05268" \
+            "0.02411, 0.02965, 0.03018, 0.03084, 0.02984", \
+            "0.02992, 0.02916, 0.02966, 0.03043, 0.03061", \
+            "0.03106, 0.02987, 0.02981, 0.03053, 0.03093", \
+            "0.04138, 0.03776, 0.03524, 0.03492, 0.03524", \
+            "0.05426, 0.04918, 0.04403, 0.04254, 0.0424" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03662, 0.03773, 0.0379, 0.03888, 0.04276", \
-            "0.0364, 0.03661, 0.03746, 0.03847, 0.03933", \
-            "0.0371, 0.03697, 0.03761, 0.03848, 0.03938", \
-            "0.03958, 0.03935, 0.03988, 0.04076, 0.04137", \
-            "0.04371, 0.04338, 0.04374, 0.04453, 0.04518" \
+            "0.02186, 0.0306, 0.03119, 0.03191, 0.03143", \
+            "0.03055, 0.03057, 0.0312, 0.03187, 0.03308", \
+            "0.03121, 0.03113, 0.03177, 0.03252, 0.03286", \
+            "0.03401, 0.03383, 0.03434, 0.03512, 0.03563", \
+            "0.03827, 0.03789, 0.03823, 0.03895, 0.03949" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02758, 0.02767, 0.0279, 0.02886, 0.02923", \
-            "0.0275, 0.02677, 0.0271, 0.02799, 0.0286", \
-            "0.02785, 0.02684, 0.02715, 0.0281, 0.0287", \
-            "0.03014, 0.02908, 0.02931, 0.0302, 0.03076", \
-            "0.03412, 0.03301, 0.03312, 0.03395, 0.03457" \
+            "0.01238, 0.02341, 0.02367, 0.02445, 0.02486", \
+            "0.02382, 0.02298, 0.02338, 0.02415, 0.02459", \
+            "0.02408, 0.02317, 0.02357, 0.02442, 0.02481", \
+            "0.02647, 0.02553, 0.02584, 0.02666, 0.02719", \
+            "0.03068, 0.02962, 0.02977, 0.03053, 0.03112" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02776, 0.02951, 0.02994, 0.0309, 0.03296", \
-            "0.02848, 0.02852, 0.02926, 0.03032, 0.03086", \
-            "0.02895, 0.02872, 0.02922, 0.03007, 0.03077", \
-            "0.03335, 0.03231, 0.03215, 0.03266, 0.0332", \
-            "0.04064, 0.03875, 0.03775, 0.03783, 0.03821" \
+            "0.01954, 0.02421, 0.02491, 0.02565, 0.02558", \
+            "0.02392, 0.0239, 0.0246, 0.02534, 0.02607", \
+            "0.02481, 0.02449, 0.02489, 0.02561, 0.026", \
+            "0.03076, 0.02925, 0.02869, 0.02897, 0.02939", \
+            "0.0391, 0.03661, 0.0349, 0.03468, 0.03488" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02778, 0.03501, 0.03526, 0.03619, 0.03707", \
-            "0.03493, 0.03414, 0.03446, 0.03539, 0.03598", \
-            "0.03533, 0.03427, 0.03449, 0.03539, 0.03605", \
-            "0.03989, 0.03805, 0.03748, 0.03801, 0.03858", \
-            "0.04719, 0.04467, 0.04312, 0.0432, 0.04362" \
+            "0.01824, 0.02653, 0.02693, 0.02764, 0.02735", \
+            "0.02687, 0.02607, 0.02652, 0.02729, 0.0276", \
+            "0.02757, 0.02652, 0.02669, 0.02747, 0.02787", \
+            "0.03392, 0.03165, 0.03054, 0.03079, 0.03121", \
+            "0.04247, 0.0394, 0.0369, 0.03654, 0.03676" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003647;
-      rise_capacitance_range (0.00277, 0.004501);
-      fall_capacitance : 0.003653;
-      fall_capacitance_range (0.002746, 0.004501);
+      capacitance : 0.003369;
+      rise_capacitance : 0.003405;
+      rise_capacitance_range (0.003075, 0.003729);
+      fall_capacitance : 0.003333;
+      fall_capacitance_range (0.003005, 0.00366);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00151");
+          values ("-0.001711");
         }
         fall_power (scalar) {
-          values ("0.001677");
+          values ("0.001736");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003651;
-      rise_capacitance : 0.003649;
-      rise_capacitance_range (0.00277, 0.004504);
-      fall_capacitance : 0.003654;
-      fall_capacitance_range (0.002746, 0.004504);
+      capacitance : 0.003244;
+      rise_capacitance : 0.00328;
+      rise_capacitance_range (0.002902, 0.003652);
+      fall_capacitance : 0.003208;
+      fall_capacitance_range (0.002832, 0.003583);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002162");
+          values ("-0.002271");
         }
         fall_power (scalar) {
-          values ("0.002324");
+          values ("0.002286");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01084;
-      rise_capacitance : 0.01086;
-      rise_capacitance_range (0.01027, 0.01174);
-      fall_capacitance : 0.01081;
-      fall_capacitance_range (0.0102, 0.01167);
+      capacitance : 0.007027;
+      rise_capacitance : 0.006994;
+      rise_capacitance_range (0.005617, 0.008363);
+      fall_capacitance : 0.00706;
+      fall_capacitance_range (0.005795, 0.008363);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001928");
+          values ("-0.001056");
         }
         fall_power (scalar) {
-          values ("0.01341");
+          values ("0.008826");
         }
       }
     }

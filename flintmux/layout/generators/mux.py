@@ -1,10 +1,8 @@
-"""2:1 multiplexers composed from stage blocks (generators/blocks.py).
+"""The serialiser composed from stage blocks (generators/blocks.py).
 
-mux2ti   tri-state-inverter style: S -> SB; clocked inverters on A0 (on while
-         S=0) and A1 (on while S=1) share their output n; n -> X by an output
-         inverter with ``nf`` fingers (the drive). Ten sites at x1.
-(The transmission-gate muxes, every drive, have their own compact generator,
-generators/mux2tg.py.)
+(The plain 2:1 muxes have their own compact generators: generators/mux2tg.py for the
+transmission-gate cells, generators/mux2ti.py for the clocked-inverter cells.)
+
 sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a latch on
          D0 transparent while CK=0, a latch on D1 transparent while CK=1 (each a
          clocked inverter, an inverter and a clocked keeper), and a
@@ -32,18 +30,6 @@ def _nf(nf: int) -> int:
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
     return nf
-
-
-def mux2ti(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
-    """X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...)."""
-    stages = [
-        ("inv", F, {"A": "S", "Y": "SB"}),
-        ("cinv", {}, {"A": "A0", "EN": "SB", "ENB": "S", "Y": "n"}),
-        ("cinv", F, {"A": "A1", "EN": "S", "ENB": "SB", "Y": "n"}),
-        ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
-    ]
-    pins = {"S": ("0", "A"), "A0": ("1", "A"), "A1": ("2", "A"), "X": ("3", "Y")}
-    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
 
 
 def sermux(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):

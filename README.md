@@ -109,7 +109,7 @@ Liberty per corner in `lib/`. All are row cells (CoreSite), drawn with klayout.d
 |---|---|---|
 | flintmux_tinv_1, _4, _16 | Y = !A if TE_B=0 else Z | generators/tinv.py, tristate.py |
 | flintmux_tbuf_1, _4, _16 | Y = A if TE_B=0 else Z | generators/tristate.py |
-| flintmux_mux2ti_1, _2, _4 | X = S ? A1 : A0, clocked-inverter style | generators/mux.py (blocks) |
+| flintmux_mux2ti_1, _2, _4 | X = S ? A1 : A0, clocked-inverter style (data gate at the rail, split select gates; one diffusion strip) | generators/mux2ti.py (compact, hand-placed) |
 | flintmux_mux2tg_1, _2, _4 | X = S ? A1 : A0, transmission-gate style (TG first, two-inverter output; x2/x4 add output fingers, the x4 a two-finger first inverter) | generators/mux2tg.py (compact, hand-placed) |
 | flintmux_sermux_1, _2 | half-rate 2:1 serialiser: CK=1 Y=D0 (taken at CK rise), CK=0 Y=D1 (at CK fall) | generators/mux.py (blocks) |
 

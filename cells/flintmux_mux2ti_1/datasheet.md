@@ -1,6 +1,6 @@
 # flintmux_mux2ti_1
 
-X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...).
+X = S ? A1 : A0, compact clocked-inverter mux in one diffusion strip; nf output fingers.
 
 ## Function
 
@@ -19,29 +19,29 @@ X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...).
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.65 / 3.53 |
-| A1 | input | 3.65 / 3.53 |
-| S | input | 10.84 / 10.53 |
+| A0 | input | 3.37 / 3.22 |
+| A1 | input | 3.25 / 3.09 |
+| S | input | 7.03 / 6.79 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 4.80 x 3.78 um = 18.14 um2 (10 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.layout.generators.mux.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.layout.generators.mux2ti.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 154.2 / 187.9 | 65.1 / 65.5 | 240.2 / 290.0 |
-| A1 -> X | combinational | 153.8 / 188.0 | 65.0 / 65.6 | 239.7 / 290.0 |
-| S -> X | combinational | 210.8 / 234.0 | 63.2 / 61.8 | 329.2 / 363.6 |
+| A0 -> X | combinational | 136.0 / 160.7 | 58.2 / 54.4 | 209.6 / 245.6 |
+| A1 -> X | combinational | 133.6 / 163.8 | 57.8 / 54.5 | 205.8 / 251.0 |
+| S -> X | combinational | 165.6 / 185.6 | 58.2 / 54.5 | 254.0 / 285.9 |
 
 ## Power
 
-- Leakage (mean over input states): 187.1 pW typ, 1004.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 173.9 pW typ, 1016.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,7 +49,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 18.14 | A0 -> X | 154.2 / 187.9 | 3.65 |
+| flintmux_mux2ti_1 | 16.33 | A0 -> X | 136.0 / 160.7 | 3.37 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -58,6 +58,6 @@ Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell 
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 18.14 | 188.5 | 3420 | 1.25 |
+| flintmux_mux2ti_1 | 16.33 | 165.2 | 2698 | 0.98 |
 | sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |
