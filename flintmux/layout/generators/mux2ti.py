@@ -29,12 +29,12 @@ from __future__ import annotations
 import math
 
 from flintmux.layout.draw import END_EXT, GATE_TO_GATE, POLY_PAD, RowCell
-from flintmux.layout.generators.mux2tg import (CONT_TO_GATE_MIN, _contacts, _ext, _ext_min, _levels,
+from flintmux.layout.generators.mux2tg import (CONT_TO_GATE_MIN, _contacts, _ext, _ext_min,
                                                _pad, _up)
 from flintmux.layout.tech import RULES as R, snap
 from flintmux.layout.template import row as _row
 
-STACK = {"wn": 0.64, "wp": 0.88}   # select inverter and both clocked inverters
+STACK = {"wn": 0.60, "wp": 0.90}   # select inverter and both clocked inverters (the most the gap allows)
 OUT = {"wn": 0.74, "wp": 1.12}     # one output finger (the kit mux2_1's output size)
 
 
@@ -49,24 +49,23 @@ class _Geo:
 
     def __init__(self, nf: int = 1):
         r = _row()
-        m1w, m1s, pin = R["M1.a"], R["M1.b"], r.pin_width
+        m1w, m1s, pw = R["M1.a"], R["M1.b"], r.pin_width
+        pp, gb, ga, ca = POLY_PAD, R["Gat.b"], R["Gat.a"], R["Cnt.a"]
         cg = CONT_TO_GATE_MIN
         cgp = snap(m1w + m1s)                       # gate pad next to a Metal1 column
-        vx, _ = _via_stack_half()
-        m2 = R["M2.a"] / 2
-        # A0/A1 pin bar beside a gate with stacked-via landings: bar offset towards the
-        # rail column by the amount the landing is wider than a pad
-        self.a_off = snap(vx - m1w / 2)
-        gg = snap(max(GATE_TO_GATE, vx + m1s + pin / 2 - self.a_off))
-        # g1's Via1 (Metal2 endcaps in y) one Metal2 space from n's Metal2 jumper
-        g1n = snap(max(cg, R["V1.a"] / 2 + R["V1.c"] + R["M2.b"] + m2))
-        gx = snap(vx + m1s + m1w / 2)                # stacked landing next to the X bar
-        # data-gate pad shift: the A pad at level S and g1's pads at l and h one poly space
-        # apart corner to corner (levels from mux2tg._levels: one pad + space + track apart)
-        pp, gb, ga = POLY_PAD, R["Gat.b"], R["Gat.a"]
-        dy = ga / 2 + gb + pp / 2 - pp          # vertical gap between the staggered pads
-        dx_need = math.sqrt(max(0.0, gb ** 2 - dy ** 2))
-        self.pad_off = _up(max(0.0, dx_need - (GATE_TO_GATE - pp)))
+        gg = GATE_TO_GATE                           # data gate beside a select gate (shared diffusion)
+        d = level_step()
+        # data-gate pads (level S) shifted towards their rail columns, so they clear the
+        # select gates' pads at l and h corner to corner (Gat.b); the A pin bar covers the
+        # shifted contact
+        dy = d - pp
+        self.pad_off = _up(max(0.0, math.sqrt(max(0.0, gb ** 2 - dy ** 2)) - (gg - pp)))
+        self.a_off = _up(max(0.0, self.pad_off + ca / 2 - pw / 2))
+        if gg - m1w / 2 - (pw / 2 - self.a_off) < m1s - 1e-9:
+            raise ValueError("A pin bar too close to the select gate's pads")
+        # n's Via1 on the output gate, shifted towards R1 so its landing keeps a pad's
+        # distance from the X bar
+        self.v_off = snap(max(0.0, R["V1.a"] / 2 + R["V1.c"] - m1w / 2))
         x, cols = 0.0, {}
 
         def put(name, step):
@@ -74,20 +73,21 @@ class _Geo:
             x = snap(x + step)
             cols[name] = x
         put("SB", 0.0)
-        put("gS", cgp)
-        # the S pin bar (widened towards R0) and the A0 bar (offset towards R0) one Metal1
-        # space apart across the rail column, which has no Metal1 in the gap
+        put("gS", cgp)                               # S pad next to SB's column (S bar widened right)
         put("R0", cg)
-        put("gA0", snap(max(cg, pin - m1w / 2 + m1s + self.a_off + pin / 2 - cg)))
+        # the S bar (widened towards R0) and the A0 bar one Metal1 space apart; the S pad
+        # (level h) and the shifted A0 pad (level S) one poly space apart corner to corner
+        sa = max(2 * cg, (pw - m1w / 2) + m1s + (pw / 2 + self.a_off),
+                 self.pad_off + pp + math.sqrt(max(0.0, gb ** 2 - dy ** 2)))
+        put("gA0", snap(sa - cg))
         put("g1", gg)
-        put("n", g1n)
+        put("n", cg)
         put("g2", cg)
         put("gA1", gg)
-        # the A1 pad (shifted towards R1) and the output gate's n pad, both at level S,
-        # one poly space apart across R1
-        put("R1", snap(max(cg, self.pad_off + POLY_PAD + R["Gat.b"] - cg)))
+        # the A1 pad (shifted towards R1) and the output gate's n pad, both at level S
+        put("R1", snap(max(cg, self.pad_off + pp + gb - cg)))
         put("gX", cg)
-        put("X", gx)
+        put("X", cgp)
         for f in range(2, nf + 1):
             put(f"gX{f}", cg)
             put(f"R{f}" if f % 2 == 0 else f"X{f}", cg)
@@ -104,6 +104,39 @@ class _Geo:
         self.x = {k: snap(v + x0) for k, v in self.cols0.items()}
 
 
+def pin_height() -> float:
+    """A data pin: one Via1 with Metal1 endcaps in y, and the Metal1 minimum area."""
+    return _up(max(R["V1.a"] + 2 * R["V1.c1"], R["M1.d"] / _row().pin_width))
+
+
+def level_step() -> float:
+    """l -> S -> h: a gate pad, a poly space and the S crossing track; and the A pin
+    (level S) one Metal1 space from the SB / S wires (levels l / h)."""
+    return _up(max(POLY_PAD / 2 + R["Gat.b"] + R["Gat.a"] / 2,
+                   pin_height() / 2 + R["M1.b"] + R["M1.a"] / 2))
+
+
+def levels(c: RowCell, st: dict, es: dict) -> dict[str, float]:
+    """y of l (SB wire), S (S crossing, A pads, n pad) and h (S wire); raises if they do
+    not fit in the stack strip's gap."""
+    ca, ce, gd, pp = R["Cnt.a"], R["Cnt.e"], R["Gat.d"], POLY_PAD
+    m1w, m1s = R["M1.a"], R["M1.b"]
+    pad_h = ca / 2 + R["M1.c1"]
+    lo_act = max(ca / 2 + ce, gd + pp / 2)
+    dx = CONT_TO_GATE_MIN - m1w                     # a select-gate pad beside n's contacts
+    clr = 0.0 if dx >= m1s else _up(math.sqrt(m1s ** 2 - dx ** 2))
+    y = {}
+    # SB wire crosses the SB, R0 and n contact columns' gap
+    y["l"] = _up(max(es["n1"] + lo_act, es["m1_top_n"] + m1s + m1w / 2, es["m1_top_n"] + clr + pad_h))
+    y["S"] = snap(y["l"] + level_step())
+    y["h"] = snap(y["S"] + level_step())
+    top = min(es["p0"] - lo_act, es["m1_bot_p"] - m1s - m1w / 2, es["m1_bot_p"] - clr - pad_h)
+    if y["h"] > top + 1e-9:
+        raise ValueError(f"stack strip wn={st['wn']} wp={st['wp']}: S wire at {y['h']:.3f} above "
+                         f"{top:.3f}; reduce the stack widths")
+    return y
+
+
 def sites(*, nf: int = 1) -> int:
     """CoreSite count with nf output fingers (the sizing bench reads it)."""
     if nf < 1:
@@ -118,19 +151,20 @@ def place(name: str, st: dict, out: dict, nf: int) -> tuple[RowCell, _Geo, dict]
     c.frame()
     g.at(snap((c.width - g.span) / 2 + END_EXT))
     es, eo = _ext(c, st), _ext(c, out)
-    y = _levels(c, st, out, es, eo)        # l, S, h: the TG-pair levels of mux2tg, same rules
+    y = levels(c, st, es)
     x = g.x
     ga, gc, gd = R["Gat.a"], R["Gat.c"], R["Gat.d"]
     lo_act = max(R["Cnt.a"] / 2 + R["Cnt.e"], gd + POLY_PAD / 2)
-    # the n pad on the output gate sits at level S: inside the output strip's gap, and its
-    # stacked landing clear of the rail column's contact metal beside it
-    _, vy = _via_stack_half()
-    dx = CONT_TO_GATE_MIN - _via_stack_half()[0] - R["M1.a"] / 2
+    # n's landing on the output gate (level S): inside the output strip's gap, clear of the
+    # rail column's contact metal beside it; grown to the Metal1 minimum area
+    vx, vy = _via_stack_half()
+    vy = max(vy, _up(R["M1.d"] / (2 * vx)) / 2)
+    dx = CONT_TO_GATE_MIN - R["M1.a"] / 2 - (g.v_off + vx)
     clr = 0.0 if dx >= R["M1.b"] else _up(math.sqrt(R["M1.b"] ** 2 - dx ** 2))
     lo = max(eo["n1"] + lo_act, eo["m1_top_n"] + clr + vy)
     hi = min(eo["p0"] - lo_act, eo["m1_bot_p"] - clr - vy)
     if not lo - 1e-9 <= y["S"] <= hi + 1e-9:
-        raise ValueError(f"output strip wn={out['wn']} wp={out['wp']}: n pad at {y['S']:.3f} outside "
+        raise ValueError(f"output strip wn={out['wn']} wp={out['wp']}: n landing at {y['S']:.3f} outside "
                          f"[{lo:.3f}, {hi:.3f}]; change the output or stack widths")
     # one strip: stack widths up to the step before R1, output widths from there
     step = snap(x["gA1"] + ga / 2 + gd)
@@ -161,34 +195,19 @@ def place(name: str, st: dict, out: dict, nf: int) -> tuple[RowCell, _Geo, dict]
     gate(x["g2"], es["n0"] - gc, y["S"])
     gate(x["g2"], y["h"], es["p1"] + gc)
     poly(x["g1"] - ga / 2, y["S"] - ga / 2, x["g2"] + ga / 2, y["S"] + ga / 2)   # S crossing under n
-    return c, g, {"y": y, "es": es, "eo": eo}
+    return c, g, {"y": y, "es": es, "eo": eo, "vy": vy}
 
 
 # --------------------------------------------------------------------- route ----
-def _stacked(c: RowCell, xc: float, yc: float, net: str, grow: int = 0) -> None:
-    """Gate contact with a Via1 on it: poly pad, Cont, Metal1 landing, Via1, Metal2 head
-    (Metal2 endcaps in y, so the head is no wider than a Metal2 wire plus side enclosure).
-    grow: +1 / -1 / 0 lengthens an isolated landing up / down / both ways to the Metal1
-    minimum area (M1.d)."""
-    _pad(c, xc, yc)
-    hx, hy = _via_stack_half()
-    y0, y1 = yc - hy, yc + hy
-    if grow is not None:
-        need = _up(R["M1.d"] / (2 * hx))
-        if need > y1 - y0:
-            extra = need - (y1 - y0)
-            y0, y1 = ((y0, y1 + extra) if grow > 0 else (y0 - extra, y1) if grow < 0
-                      else (y0 - extra / 2, y1 + extra / 2))
-    c.rect("Metal1", xc - hx, snap(y0), xc + hx, _up(y1))
-    _via2(c, xc, yc, net)
-
-
-def _via2(c: RowCell, xc: float, yc: float, net: str) -> None:
+def _via1(c: RowCell, xc: float, yc: float, net: str, hy: float | None = None) -> None:
+    """Via1 with a Metal1 landing (endcaps in y, half height hy) and a Metal2 head."""
     v = R["V1.a"] / 2
+    hx = v + R["V1.c"]
+    hy = v + R["V1.c1"] if hy is None else hy
+    c.rect("Metal1", xc - hx, yc - hy, xc + hx, yc + hy)
     c.rect("Via1", xc - v, yc - v, xc + v, yc + v)
-    hx = max(R["M2.a"] / 2, v + R["V1.c"])
-    hy = v + R["V1.c1"]
-    c.rect("Metal2", xc - hx, yc - hy, xc + hx, yc + hy)
+    mx = max(R["M2.a"] / 2, v + R["V1.c"])
+    c.rect("Metal2", xc - mx, yc - v - R["V1.c1"], xc + mx, yc + v + R["V1.c1"])
     c.vias.setdefault(net, []).append((snap(xc), snap(yc)))
 
 
@@ -215,65 +234,58 @@ def route(c: RowCell, g: _Geo, p: dict) -> None:
     if len(g.xcols) > 1:
         ym = snap((eo["m1_top_n"] + eo["m1_bot_p"]) / 2)
         c.rect("Metal1", x["X"] - m, ym - m, x[g.xcols[-1]] + m, ym + m)
-    w2 = R["M2.a"] / 2
-    # n: NMOS and PMOS contacts, each with a Via1, on a Metal2 jumper; then on Metal2 at
-    # level S to a Via1 stacked on the output gate's contact
+    # gate pads
+    h = R["Cnt.a"] / 2 + ec
+    _pad(c, x["gS"], y["h"])                        # S
+    _pad(c, x["g1"], y["l"])                        # SB on g1's lower half
+    _pad(c, x["g1"], y["h"])                        # S on g1's upper half
+    _pad(c, x["g2"], y["h"])                        # SB on g2's upper half
+    _pad(c, snap(x["gA0"] - g.pad_off), y["S"])     # A0, shifted towards R0
+    _pad(c, snap(x["gA1"] + g.pad_off), y["S"])     # A1, shifted towards R1
+    _pad(c, x["gX"], y["S"])                        # n
+    # SB: drain column -> Metal1 at level l (over gS, R0, A0's gate, g1's pad, under n) -> g2,
+    # up g2 to its upper pad
+    c.rect("Metal1", x["SB"] - m, y["l"] - m, x["g2"] + m, y["l"] + m)
+    c.rect("Metal1", x["g2"] - m, y["l"] - m, x["g2"] + m, y["h"] + h)
+    # S: select gate pad -> Metal1 at level h (over R0 and A0's gate) -> g1's upper pad
+    c.rect("Metal1", x["gS"] - m, y["h"] - m, x["g1"] + m, y["h"] + m)
+    # n: NMOS and PMOS contacts, each with a Via1, on a Metal2 jumper; from its NMOS end
+    # on Metal2 over the NMOS strip (clear of the A1 pin) to the output gate, up to level S
     nc, pc = conts["n"]
     column("n", nc[0] - ec, nc[1] + ec)
     column("n", pc[0] - ec, pc[1] + ec)
     yvn, yvp = snap((nc[0] + nc[1]) / 2), snap((pc[0] + pc[1]) / 2)
-    for yv in (yvn, yvp):
-        v = R["V1.a"] / 2
-        c.rect("Metal1", x["n"] - v - R["V1.c"], yv - v - R["V1.c1"], x["n"] + v + R["V1.c"], yv + v + R["V1.c1"])
-        _via2(c, x["n"], yv, "n")
+    # (each landing, with the contact column under it, at least the Metal1 minimum area:
+    # a narrow NMOS strip holds a single contact)
+    _via1(c, x["n"], yvn, "n", hy=p["vy"])
+    _via1(c, x["n"], yvp, "n", hy=p["vy"])
+    w2 = R["M2.a"] / 2
+    xv = snap(x["gX"] - g.v_off)
     c.rect("Metal2", x["n"] - w2, yvn, x["n"] + w2, yvp)
-    c.rect("Metal2", x["n"] - w2, y["S"] - w2, x["gX"], y["S"] + w2)
-    _stacked(c, x["gX"], y["S"], "n", grow=0)
-    # S: select gate pad (the S pin) -> Metal2 at level h -> Via1 stacked on g1's upper pad
-    # (the S Via1 sits on the pin bar, shifted towards R0 so its landing clears SB's column)
-    xs = snap(x["gS"] - m + c.rowt.pin_width / 2)
-    v = R["V1.a"] / 2
-    c.rect("Metal1", xs - v - R["V1.c"], y["h"] - v - R["V1.c1"], xs + v + R["V1.c"], y["h"] + v + R["V1.c1"])
-    _via2(c, xs, y["h"], "S")
-    _pad(c, x["gS"], y["h"])
-    _stacked(c, x["g1"], y["h"], "S", grow=1)
-    c.rect("Metal2", xs, y["h"] - w2, x["g1"], y["h"] + w2)
-    # SB: drain column -> Metal2 at level l -> Via1 stacked on g1's lower pad; on Metal1
-    # from there to g2 and up to g2's upper pad (under n, which has no Metal1 in the gap)
-    # (the SB Via1 shifted away from the S pin bar, to the strip's outer side)
-    xb = snap(x["SB"] + m - v - R["V1.c"])
-    c.rect("Metal1", xb - v - R["V1.c"], y["l"] - v - R["V1.c1"], xb + v + R["V1.c"], y["l"] + v + R["V1.c1"])
-    _via2(c, xb, y["l"], "SB")
-    _stacked(c, x["g1"], y["l"], "SB", grow=None)     # joined to the SB wire below
-    c.rect("Metal2", xb, y["l"] - w2, x["g1"], y["l"] + w2)
-    _pad(c, x["g2"], y["h"])
-    h = R["Cnt.a"] / 2 + ec
-    c.rect("Metal1", x["g1"] - m, y["l"] - m, x["g2"] + m, y["l"] + m)
-    c.rect("Metal1", x["g2"] - m, y["l"] - m, x["g2"] + m, y["h"] + h)
-    # data gates: pads at level S (their pin bars in add_pins), shifted towards their rail
-    # columns so the pads clear g1's / g2's pads at l and h corner to corner (Gat.b)
-    _pad(c, snap(x["gA0"] - g.pad_off), y["S"])
-    _pad(c, snap(x["gA1"] + g.pad_off), y["S"])
+    c.rect("Metal2", x["n"] - w2, yvn - w2, xv + w2, yvn + w2)
+    c.rect("Metal2", xv - w2, yvn - w2, xv + w2, y["S"])
+    _via1(c, xv, y["S"], "n", hy=p["vy"])
     c.m1_span = (lo, hi)
 
 
 # ------------------------------------------------------------------ add_pins ----
 def add_pins(c: RowCell, g: _Geo, p: dict) -> None:
-    x, es = g.x, p["es"]
-    pin, m, ms = c.rowt.pin_width, R["M1.a"] / 2, R["M1.b"]
+    x, y = g.x, p["y"]
+    pw, m, ms = c.rowt.pin_width, R["M1.a"] / 2, R["M1.b"]
     lo, hi = c.m1_span
-    y0, y1 = snap(es["m1_top_n"] + ms), snap(es["m1_bot_p"] - ms)
-    # A0 / A1: bars over their gates in the strip gap, offset towards their rail column
+    ph = pin_height()
+    # A0 / A1: one Via1's worth of Metal1 over the shifted pad, between the SB and S wires
     for net, side in (("A0", -1), ("A1", 1)):
         xc = snap(x[f"g{net}"] + side * g.a_off)
-        box = (xc - pin / 2, y0, xc + pin / 2, y1)
+        box = (xc - pw / 2, y["S"] - ph / 2, xc + pw / 2, y["S"] + ph / 2)
         c.rect("Metal1", *box)
         c.label(net, "Metal1", box, "INPUT")
-    # S: over the select gate, widened towards the rail column R0
-    box = (x["gS"] - m, y0, x["gS"] - m + pin, y1)
+    # S: over the select gate from above the SB wire to its pad, widened towards R0
+    h = R["Cnt.a"] / 2 + R["M1.c1"]
+    box = (x["gS"] - m, snap(y["l"] + m + ms), x["gS"] - m + pw, snap(y["h"] + h))
     c.rect("Metal1", *box)
     c.label("S", "Metal1", box, "INPUT")
-    box = (x["X"] - m, lo, x["X"] - m + pin, hi)
+    box = (x["X"] - m, lo, x["X"] - m + pw, hi)
     c.rect("Metal1", *box)
     c.label("X", "Metal1", box, "OUTPUT")
 
