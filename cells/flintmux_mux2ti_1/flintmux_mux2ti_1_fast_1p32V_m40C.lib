@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 16.3296;
-    cell_leakage_power : 284.2;
+    area : 14.5152;
+    cell_leakage_power : 284.5;
     leakage_power () {
-      value : 376.7;
+      value : 381;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 343.7;
+      value : 347.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 328.2;
+      value : 330.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 200.3;
+      value : 202.5;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 336.2;
+      value : 330.4;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 295.2;
+      value : 297.3;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 264.6;
+      value : 257.1;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 128.6;
+      value : 129.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06495, 0.07561, 0.1055, 0.1766, 0.3339", \
-            "0.08807, 0.09876, 0.1286, 0.1997, 0.3571", \
-            "0.133, 0.1457, 0.1776, 0.2494, 0.4075", \
-            "0.2204, 0.2383, 0.2792, 0.3548, 0.5137", \
-            "0.2867, 0.3082, 0.3583, 0.4417, 0.6044" \
+            "0.06617, 0.07695, 0.1069, 0.1781, 0.3355", \
+            "0.08948, 0.1003, 0.1302, 0.2014, 0.3588", \
+            "0.1358, 0.1485, 0.1805, 0.2524, 0.4105", \
+            "0.23, 0.2478, 0.2886, 0.3642, 0.523", \
+            "0.3058, 0.3271, 0.3769, 0.4601, 0.6228" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01709, 0.02654, 0.06233, 0.163, 0.3932", \
-            "0.01756, 0.02697, 0.06258, 0.1632, 0.3935", \
-            "0.02349, 0.03266, 0.06594, 0.1644, 0.394", \
-            "0.04018, 0.0513, 0.08192, 0.1718, 0.3969", \
-            "0.05515, 0.06812, 0.1015, 0.1856, 0.406" \
+            "0.01733, 0.02678, 0.06254, 0.1631, 0.3934", \
+            "0.01777, 0.02715, 0.06273, 0.1633, 0.3937", \
+            "0.02375, 0.03292, 0.06626, 0.1645, 0.3941", \
+            "0.04053, 0.0515, 0.08207, 0.172, 0.3972", \
+            "0.05565, 0.06842, 0.1015, 0.1856, 0.4061" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07772, 0.08909, 0.1177, 0.1793, 0.3109", \
-            "0.09948, 0.1107, 0.1394, 0.2012, 0.3336", \
-            "0.1429, 0.1558, 0.1869, 0.2502, 0.3835", \
-            "0.2294, 0.2466, 0.2858, 0.3548, 0.4897", \
-            "0.2943, 0.3146, 0.3618, 0.4391, 0.5797" \
+            "0.0742, 0.08532, 0.1134, 0.1747, 0.3068", \
+            "0.09589, 0.1068, 0.1351, 0.1966, 0.3289", \
+            "0.1373, 0.15, 0.1808, 0.2437, 0.3769", \
+            "0.2157, 0.2327, 0.2716, 0.3402, 0.475", \
+            "0.2701, 0.2902, 0.3372, 0.414, 0.5544" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0187, 0.0271, 0.05557, 0.1334, 0.315", \
-            "0.0189, 0.02736, 0.05584, 0.1334, 0.3153", \
-            "0.02457, 0.03304, 0.06031, 0.1359, 0.3158", \
-            "0.04004, 0.04974, 0.07633, 0.1462, 0.3209", \
-            "0.05435, 0.06549, 0.09426, 0.1615, 0.3329" \
+            "0.01804, 0.02637, 0.05487, 0.133, 0.3147", \
+            "0.01836, 0.02669, 0.05514, 0.1332, 0.3152", \
+            "0.0242, 0.03254, 0.05968, 0.1355, 0.3159", \
+            "0.04003, 0.04962, 0.07595, 0.1457, 0.3209", \
+            "0.05473, 0.06568, 0.09424, 0.1614, 0.3329" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06342, 0.07401, 0.1037, 0.1747, 0.332", \
-            "0.08754, 0.09815, 0.1279, 0.1989, 0.3564", \
-            "0.133, 0.1456, 0.1775, 0.2493, 0.4074", \
-            "0.2205, 0.2384, 0.2794, 0.355, 0.5139", \
-            "0.2868, 0.3083, 0.3585, 0.4418, 0.6046" \
+            "0.06475, 0.07547, 0.1054, 0.1765, 0.3337", \
+            "0.08897, 0.09969, 0.1296, 0.2007, 0.3581", \
+            "0.1358, 0.1485, 0.1804, 0.2523, 0.4105", \
+            "0.2301, 0.248, 0.2888, 0.3644, 0.5231", \
+            "0.3058, 0.3272, 0.3771, 0.4602, 0.623" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01686, 0.02629, 0.06215, 0.1629, 0.3932", \
-            "0.01744, 0.02678, 0.06238, 0.1631, 0.3935", \
-            "0.0235, 0.03266, 0.0659, 0.1644, 0.394", \
-            "0.04026, 0.05139, 0.08193, 0.1717, 0.397", \
-            "0.05522, 0.06819, 0.1015, 0.1855, 0.406" \
+            "0.01714, 0.02657, 0.06238, 0.1631, 0.3934", \
+            "0.01765, 0.02696, 0.06261, 0.1633, 0.3937", \
+            "0.02377, 0.03294, 0.0662, 0.1645, 0.3941", \
+            "0.04062, 0.0516, 0.08205, 0.172, 0.3972", \
+            "0.05577, 0.06852, 0.1016, 0.1855, 0.4061" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07998, 0.09136, 0.12, 0.1816, 0.3132", \
-            "0.1009, 0.1121, 0.1409, 0.2027, 0.3352", \
-            "0.1437, 0.1565, 0.1878, 0.2512, 0.3845", \
-            "0.2299, 0.247, 0.2862, 0.3552, 0.4902", \
-            "0.2946, 0.3149, 0.362, 0.4393, 0.58" \
+            "0.07635, 0.08748, 0.1157, 0.177, 0.3085", \
+            "0.09722, 0.1082, 0.1365, 0.1981, 0.3303", \
+            "0.138, 0.1507, 0.1815, 0.2445, 0.3778", \
+            "0.216, 0.233, 0.2719, 0.3405, 0.4755", \
+            "0.2704, 0.2905, 0.3373, 0.4142, 0.5546" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01872, 0.02715, 0.05565, 0.1335, 0.3149", \
-            "0.01891, 0.02741, 0.05593, 0.1336, 0.3152", \
-            "0.02455, 0.03304, 0.06042, 0.1361, 0.3158", \
-            "0.03992, 0.04963, 0.07626, 0.1464, 0.321", \
-            "0.05422, 0.06536, 0.09424, 0.1619, 0.333" \
+            "0.01808, 0.02642, 0.05495, 0.133, 0.3148", \
+            "0.01838, 0.02672, 0.05514, 0.1332, 0.3152", \
+            "0.02415, 0.03255, 0.05978, 0.1358, 0.316", \
+            "0.03997, 0.04955, 0.07588, 0.1459, 0.3211", \
+            "0.05467, 0.06563, 0.09417, 0.1617, 0.333" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04953, 0.06016, 0.08983, 0.1607, 0.3181", \
-            "0.07483, 0.08587, 0.1157, 0.1869, 0.3444", \
-            "0.1142, 0.1281, 0.1611, 0.2331, 0.3915", \
-            "0.1837, 0.2033, 0.2489, 0.3264, 0.4854", \
-            "0.2318, 0.2548, 0.3109, 0.4007, 0.5648" \
+            "0.05025, 0.06103, 0.09089, 0.1618, 0.3193", \
+            "0.07585, 0.08699, 0.117, 0.1882, 0.3458", \
+            "0.1169, 0.131, 0.164, 0.236, 0.3944", \
+            "0.1939, 0.2136, 0.2594, 0.3368, 0.4956", \
+            "0.2525, 0.2754, 0.3318, 0.4214, 0.5854" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01625, 0.02583, 0.06199, 0.1629, 0.3932", \
-            "0.01848, 0.02753, 0.06256, 0.1631, 0.3934", \
-            "0.02718, 0.03656, 0.06796, 0.1654, 0.394", \
-            "0.04708, 0.05976, 0.09127, 0.1761, 0.3986", \
-            "0.06616, 0.08032, 0.1176, 0.1968, 0.4113" \
+            "0.01649, 0.0261, 0.06221, 0.1631, 0.3933", \
+            "0.01874, 0.02776, 0.06275, 0.1633, 0.3935", \
+            "0.02781, 0.03706, 0.0682, 0.1655, 0.3941", \
+            "0.04842, 0.06098, 0.09201, 0.1764, 0.3987", \
+            "0.06808, 0.08197, 0.119, 0.1977, 0.4118" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05957, 0.0706, 0.0988, 0.1599, 0.2917", \
-            "0.08473, 0.09576, 0.1241, 0.1855, 0.3176", \
-            "0.1256, 0.1391, 0.1708, 0.2343, 0.3679", \
-            "0.2025, 0.221, 0.2634, 0.3335, 0.4682", \
-            "0.2613, 0.2831, 0.3352, 0.417, 0.5585" \
+            "0.05715, 0.06797, 0.09575, 0.1565, 0.288", \
+            "0.08191, 0.09287, 0.1209, 0.182, 0.3141", \
+            "0.1206, 0.134, 0.1652, 0.2283, 0.3619", \
+            "0.1895, 0.2078, 0.2498, 0.3192, 0.4538", \
+            "0.2377, 0.2593, 0.3109, 0.3919, 0.5329" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0175, 0.02602, 0.05484, 0.133, 0.3147", \
-            "0.01904, 0.02712, 0.05537, 0.1332, 0.315", \
-            "0.02737, 0.03578, 0.06193, 0.1373, 0.3167", \
-            "0.047, 0.05767, 0.08398, 0.1498, 0.3223", \
-            "0.06586, 0.07812, 0.1088, 0.1719, 0.3379" \
+            "0.01699, 0.02538, 0.05418, 0.1326, 0.3145", \
+            "0.0188, 0.02677, 0.05476, 0.1329, 0.3147", \
+            "0.02728, 0.0354, 0.06131, 0.137, 0.3164", \
+            "0.04756, 0.05793, 0.08363, 0.1494, 0.3223", \
+            "0.06702, 0.07888, 0.109, 0.1714, 0.3375" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08203, 0.09267, 0.1224, 0.1934, 0.3507", \
-            "0.1095, 0.1202, 0.1501, 0.2215, 0.3793", \
-            "0.1499, 0.1605, 0.1903, 0.2614, 0.4203", \
-            "0.2214, 0.2329, 0.2635, 0.3353, 0.4937", \
-            "0.2703, 0.2831, 0.3149, 0.3878, 0.5469" \
+            "0.08036, 0.09112, 0.1209, 0.192, 0.3496", \
+            "0.107, 0.1178, 0.1477, 0.2193, 0.3765", \
+            "0.1444, 0.1551, 0.185, 0.2562, 0.415", \
+            "0.2072, 0.2187, 0.2493, 0.3212, 0.4801", \
+            "0.2458, 0.2585, 0.2903, 0.3632, 0.5223" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01711, 0.02658, 0.06237, 0.163, 0.3932", \
-            "0.01718, 0.02669, 0.06244, 0.163, 0.3932", \
-            "0.01731, 0.02678, 0.06227, 0.1628, 0.3933", \
-            "0.02046, 0.02942, 0.06403, 0.1639, 0.3935", \
-            "0.02441, 0.03328, 0.06641, 0.1659, 0.3942" \
+            "0.01736, 0.02681, 0.06258, 0.1631, 0.3933", \
+            "0.01739, 0.02689, 0.06262, 0.1632, 0.3935", \
+            "0.01745, 0.02694, 0.06249, 0.1629, 0.3937", \
+            "0.02043, 0.02943, 0.06411, 0.164, 0.3936", \
+            "0.02431, 0.03321, 0.06647, 0.166, 0.3943" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09364, 0.1048, 0.1335, 0.195, 0.3271", \
-            "0.118, 0.1292, 0.158, 0.2199, 0.3519", \
-            "0.157, 0.168, 0.1965, 0.2579, 0.3913", \
-            "0.2336, 0.2452, 0.2745, 0.337, 0.4707", \
-            "0.2904, 0.303, 0.3336, 0.3977, 0.5333" \
+            "0.08951, 0.1005, 0.1287, 0.1898, 0.3219", \
+            "0.1142, 0.1251, 0.1534, 0.2151, 0.3469", \
+            "0.1539, 0.1647, 0.1928, 0.2539, 0.3873", \
+            "0.2349, 0.2463, 0.2752, 0.3374, 0.471", \
+            "0.2986, 0.311, 0.3411, 0.4049, 0.5406" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01871, 0.02717, 0.05567, 0.1334, 0.3149", \
-            "0.01872, 0.02721, 0.05582, 0.1337, 0.3154", \
-            "0.01841, 0.02692, 0.05529, 0.133, 0.3152", \
-            "0.02076, 0.0291, 0.05707, 0.1346, 0.3155", \
-            "0.0244, 0.03254, 0.05995, 0.1378, 0.3185" \
+            "0.01808, 0.02643, 0.05498, 0.1331, 0.3148", \
+            "0.01807, 0.0265, 0.05498, 0.1331, 0.3151", \
+            "0.01787, 0.02627, 0.05476, 0.1327, 0.3148", \
+            "0.02034, 0.02856, 0.05656, 0.1343, 0.3154", \
+            "0.024, 0.03205, 0.05932, 0.1376, 0.3186" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08203, 0.09267, 0.1224, 0.1934, 0.3507", \
-            "0.1095, 0.1202, 0.1501, 0.2215, 0.3793", \
-            "0.1499, 0.1605, 0.1903, 0.2614, 0.4203", \
-            "0.2214, 0.2329, 0.2635, 0.3353, 0.4937", \
-            "0.2703, 0.2831, 0.3149, 0.4007, 0.5648" \
+            "0.08036, 0.09112, 0.1209, 0.192, 0.3496", \
+            "0.107, 0.1178, 0.1477, 0.2193, 0.3765", \
+            "0.1444, 0.1551, 0.185, 0.2562, 0.415", \
+            "0.2072, 0.2187, 0.2594, 0.3368, 0.4956", \
+            "0.2525, 0.2754, 0.3318, 0.4214, 0.5854" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01711, 0.02658, 0.06237, 0.163, 0.3932", \
-            "0.01848, 0.02753, 0.06256, 0.1631, 0.3934", \
-            "0.02718, 0.03656, 0.06796, 0.1654, 0.394", \
-            "0.04708, 0.05976, 0.09127, 0.1761, 0.3986", \
-            "0.06616, 0.08032, 0.1176, 0.1968, 0.4113" \
+            "0.01736, 0.02681, 0.06258, 0.1631, 0.3933", \
+            "0.01874, 0.02776, 0.06275, 0.1633, 0.3935", \
+            "0.02781, 0.03706, 0.0682, 0.1655, 0.3941", \
+            "0.04842, 0.06098, 0.09201, 0.1764, 0.3987", \
+            "0.06808, 0.08197, 0.119, 0.1977, 0.4118" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09364, 0.1048, 0.1335, 0.195, 0.3271", \
-            "0.118, 0.1292, 0.158, 0.2199, 0.3519", \
-            "0.157, 0.168, 0.1965, 0.2579, 0.3913", \
-            "0.2336, 0.2452, 0.2745, 0.337, 0.4707", \
-            "0.2904, 0.303, 0.3352, 0.417, 0.5585" \
+            "0.08951, 0.1005, 0.1287, 0.1898, 0.3219", \
+            "0.1142, 0.1251, 0.1534, 0.2151, 0.3469", \
+            "0.1539, 0.1647, 0.1928, 0.2539, 0.3873", \
+            "0.2349, 0.2463, 0.2752, 0.3374, 0.471", \
+            "0.2986, 0.311, 0.3411, 0.4049, 0.5406" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01871, 0.02717, 0.05567, 0.1334, 0.3149", \
-            "0.01904, 0.02721, 0.05582, 0.1337, 0.3154", \
-            "0.02737, 0.03578, 0.06193, 0.1373, 0.3167", \
-            "0.047, 0.05767, 0.08398, 0.1498, 0.3223", \
-            "0.06586, 0.07812, 0.1088, 0.1719, 0.3379" \
+            "0.01808, 0.02643, 0.05498, 0.1331, 0.3148", \
+            "0.0188, 0.02677, 0.05498, 0.1331, 0.3151", \
+            "0.02728, 0.0354, 0.06131, 0.137, 0.3164", \
+            "0.04756, 0.05793, 0.08363, 0.1494, 0.3223", \
+            "0.06702, 0.07888, 0.109, 0.1714, 0.3375" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008477, 0.008674, 0.008983, 0.009182, 0.00934", \
-            "0.008362, 0.008451, 0.008722, 0.008908, 0.008967", \
-            "0.009251, 0.009179, 0.009267, 0.009489, 0.009548", \
-            "0.01669, 0.01623, 0.01586, 0.01578, 0.0159", \
-            "0.02775, 0.02693, 0.02611, 0.02572, 0.02564" \
+            "0.008024, 0.008215, 0.008535, 0.008734, 0.008894", \
+            "0.007897, 0.007981, 0.008254, 0.008454, 0.008526", \
+            "0.008795, 0.008719, 0.008802, 0.009025, 0.009089", \
+            "0.01615, 0.01567, 0.01529, 0.01521, 0.01533", \
+            "0.02703, 0.02617, 0.02534, 0.02495, 0.02487" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01463, 0.01464, 0.01511, 0.01528, 0.01539", \
-            "0.01444, 0.01452, 0.01485, 0.01511, 0.01547", \
-            "0.01553, 0.01545, 0.01556, 0.01584, 0.01596", \
-            "0.02319, 0.02267, 0.02233, 0.02235, 0.02251", \
-            "0.03423, 0.03335, 0.03254, 0.03227, 0.0323" \
+            "0.01442, 0.01429, 0.01487, 0.01507, 0.01524", \
+            "0.01425, 0.01435, 0.01468, 0.01494, 0.01522", \
+            "0.01531, 0.01522, 0.01537, 0.01565, 0.01574", \
+            "0.02287, 0.02233, 0.022, 0.02203, 0.02219", \
+            "0.03376, 0.03286, 0.03201, 0.03175, 0.03178" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005872, 0.006054, 0.006352, 0.006564, 0.006654", \
-            "0.005673, 0.00576, 0.006034, 0.006234, 0.006234", \
-            "0.006544, 0.006468, 0.006555, 0.006774, 0.006864", \
-            "0.01398, 0.01352, 0.01315, 0.01307, 0.01317", \
-            "0.02504, 0.02422, 0.0234, 0.02301, 0.02292" \
+            "0.005651, 0.005853, 0.006162, 0.0064, 0.006517", \
+            "0.005485, 0.005569, 0.005854, 0.006073, 0.006094", \
+            "0.006377, 0.006297, 0.006381, 0.006608, 0.006702", \
+            "0.01374, 0.01325, 0.01287, 0.0128, 0.01291", \
+            "0.02462, 0.02376, 0.02293, 0.02254, 0.02245" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01729, 0.01732, 0.01777, 0.01793, 0.01804", \
-            "0.01705, 0.01713, 0.01746, 0.01771, 0.01793", \
-            "0.0181, 0.01803, 0.01815, 0.01844, 0.01858", \
-            "0.02573, 0.02522, 0.02489, 0.02492, 0.02509", \
-            "0.03678, 0.03589, 0.03509, 0.03483, 0.03488" \
+            "0.01677, 0.01688, 0.01729, 0.01749, 0.01758", \
+            "0.01653, 0.01664, 0.01699, 0.01726, 0.01747", \
+            "0.01758, 0.01751, 0.01765, 0.01794, 0.01807", \
+            "0.02512, 0.02459, 0.02427, 0.02432, 0.02448", \
+            "0.036, 0.0351, 0.03427, 0.03403, 0.03407" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004684, 0.005009, 0.005315, 0.005416, 0.00564", \
-            "0.00455, 0.004642, 0.004926, 0.005261, 0.005324", \
-            "0.007786, 0.007683, 0.007752, 0.007988, 0.008272", \
-            "0.0253, 0.02466, 0.0242, 0.02411, 0.0242", \
-            "0.05017, 0.04909, 0.04802, 0.04756, 0.04746" \
+            "0.004511, 0.004758, 0.005159, 0.005229, 0.005495", \
+            "0.004422, 0.004525, 0.004829, 0.00516, 0.00523", \
+            "0.00768, 0.007565, 0.007629, 0.007872, 0.00816", \
+            "0.02496, 0.02428, 0.0238, 0.02371, 0.02383", \
+            "0.04943, 0.04831, 0.04718, 0.04672, 0.04661" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02027, 0.02034, 0.02079, 0.02068, 0.02079", \
-            "0.02031, 0.02043, 0.02073, 0.02094, 0.02096", \
-            "0.02387, 0.02372, 0.02379, 0.02407, 0.02444", \
-            "0.04157, 0.04088, 0.04039, 0.04037, 0.04047", \
-            "0.0665, 0.06539, 0.06419, 0.06381, 0.06379" \
+            "0.01939, 0.01963, 0.01992, 0.02003, 0.02001", \
+            "0.01951, 0.01962, 0.01995, 0.02032, 0.02024", \
+            "0.02301, 0.02286, 0.023, 0.02322, 0.02359", \
+            "0.04054, 0.03979, 0.0393, 0.03929, 0.0394", \
+            "0.06507, 0.06388, 0.06267, 0.06229, 0.06226" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02198, 0.02205, 0.0224, 0.02231, 0.02193", \
-            "0.02209, 0.02217, 0.02242, 0.02262, 0.02235", \
-            "0.02377, 0.02388, 0.02415, 0.02442, 0.0244", \
-            "0.03245, 0.03249, 0.03275, 0.03303, 0.0334", \
-            "0.04509, 0.04502, 0.04513, 0.04538, 0.04548" \
+            "0.02074, 0.02078, 0.0209, 0.02078, 0.02156", \
+            "0.02083, 0.02096, 0.02114, 0.02141, 0.02138", \
+            "0.02255, 0.02265, 0.02295, 0.02317, 0.02323", \
+            "0.0311, 0.03116, 0.0314, 0.03166, 0.03194", \
+            "0.04347, 0.04339, 0.04352, 0.04378, 0.04389" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01283, 0.01305, 0.01326, 0.01355, 0.0137", \
-            "0.01238, 0.01253, 0.01287, 0.01305, 0.01281", \
-            "0.01363, 0.01376, 0.0141, 0.01437, 0.01456", \
-            "0.02268, 0.02269, 0.0229, 0.02322, 0.02333", \
-            "0.03629, 0.03621, 0.03636, 0.03664, 0.03679" \
+            "0.01234, 0.01256, 0.01283, 0.01306, 0.01319", \
+            "0.01199, 0.01215, 0.01249, 0.01264, 0.0124", \
+            "0.01328, 0.01342, 0.01376, 0.01401, 0.01414", \
+            "0.02222, 0.02223, 0.02245, 0.02277, 0.02285", \
+            "0.0356, 0.03553, 0.03568, 0.03597, 0.03613" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01333, 0.01353, 0.01386, 0.01386, 0.01379", \
-            "0.01332, 0.01341, 0.01367, 0.01394, 0.01383", \
-            "0.01578, 0.01578, 0.01595, 0.01621, 0.01633", \
-            "0.02888, 0.02858, 0.02847, 0.02857, 0.0288", \
-            "0.04763, 0.04706, 0.04657, 0.04647, 0.04647" \
+            "0.01262, 0.01277, 0.01303, 0.01301, 0.01353", \
+            "0.01263, 0.01274, 0.01298, 0.01329, 0.01331", \
+            "0.01511, 0.01511, 0.01529, 0.01552, 0.0157", \
+            "0.02803, 0.02772, 0.0276, 0.02768, 0.02788", \
+            "0.04645, 0.04585, 0.04535, 0.04525, 0.04525" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01655, 0.0167, 0.01702, 0.01712, 0.01725", \
-            "0.01634, 0.01648, 0.0168, 0.017, 0.01688", \
-            "0.01875, 0.01874, 0.01895, 0.01922, 0.0195", \
-            "0.03212, 0.03178, 0.03164, 0.03179, 0.0319", \
-            "0.0514, 0.0508, 0.05027, 0.05023, 0.05029" \
+            "0.01586, 0.01609, 0.01638, 0.01654, 0.0166", \
+            "0.01575, 0.01589, 0.01622, 0.01648, 0.01632", \
+            "0.01815, 0.01814, 0.01838, 0.01862, 0.01887", \
+            "0.03138, 0.03101, 0.03087, 0.03103, 0.03113", \
+            "0.05034, 0.0497, 0.04917, 0.04913, 0.04919" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003545;
-      rise_capacitance : 0.003577;
-      rise_capacitance_range (0.003238, 0.003912);
-      fall_capacitance : 0.003512;
-      fall_capacitance_range (0.00317, 0.003853);
+      capacitance : 0.003219;
+      rise_capacitance : 0.003249;
+      rise_capacitance_range (0.002918, 0.003577);
+      fall_capacitance : 0.003188;
+      fall_capacitance_range (0.002854, 0.003522);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002229");
+          values ("-0.002244");
         }
         fall_power (scalar) {
-          values ("0.002258");
+          values ("0.002272");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00342;
-      rise_capacitance : 0.003452;
-      rise_capacitance_range (0.003065, 0.003835);
-      fall_capacitance : 0.003387;
-      fall_capacitance_range (0.002997, 0.003776);
+      capacitance : 0.003191;
+      rise_capacitance : 0.003222;
+      rise_capacitance_range (0.002834, 0.003605);
+      fall_capacitance : 0.003161;
+      fall_capacitance_range (0.00277, 0.00355);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002898");
+          values ("-0.00269");
         }
         fall_power (scalar) {
-          values ("0.002917");
+          values ("0.002709");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00728;
-      rise_capacitance : 0.007246;
-      rise_capacitance_range (0.005781, 0.008702);
-      fall_capacitance : 0.007315;
-      fall_capacitance_range (0.00596, 0.008703);
+      capacitance : 0.006622;
+      rise_capacitance : 0.006589;
+      rise_capacitance_range (0.005213, 0.007957);
+      fall_capacitance : 0.006655;
+      fall_capacitance_range (0.005388, 0.007957);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001278");
+          values ("-0.001222");
         }
         fall_power (scalar) {
-          values ("0.01122");
+          values ("0.01049");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 16.3296;
-    cell_leakage_power : 1016;
+    area : 14.5152;
+    cell_leakage_power : 1018;
     leakage_power () {
-      value : 718.2;
+      value : 700;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 980.2;
+      value : 979;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 791.1;
+      value : 765.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1369;
+      value : 1397;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1111;
+      value : 1122;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1053;
+      value : 1045;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 924.5;
+      value : 931;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1183;
+      value : 1207;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1489, 0.1735, 0.2445, 0.4188, 0.8079", \
-            "0.1796, 0.2042, 0.2754, 0.4501, 0.8391", \
-            "0.2633, 0.2885, 0.3599, 0.5349, 0.9241", \
-            "0.4684, 0.5023, 0.5826, 0.7592, 1.149", \
-            "0.6278, 0.6716, 0.7661, 0.9464, 1.336" \
+            "0.1513, 0.1761, 0.2474, 0.4218, 0.811", \
+            "0.1821, 0.2069, 0.2783, 0.4531, 0.8422", \
+            "0.2666, 0.2919, 0.3635, 0.5387, 0.9279", \
+            "0.477, 0.511, 0.5913, 0.7679, 1.157", \
+            "0.6445, 0.6882, 0.7823, 0.9627, 1.352" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0392, 0.06163, 0.1487, 0.3931, 0.9486", \
-            "0.03931, 0.06179, 0.149, 0.3934, 0.9486", \
-            "0.04204, 0.06364, 0.1495, 0.3934, 0.9487", \
-            "0.06728, 0.0876, 0.1636, 0.3979, 0.9504", \
-            "0.09422, 0.117, 0.186, 0.4061, 0.9533" \
+            "0.03959, 0.06205, 0.1491, 0.3934, 0.9489", \
+            "0.03966, 0.06209, 0.1493, 0.3937, 0.949", \
+            "0.04237, 0.06403, 0.15, 0.3938, 0.9491", \
+            "0.06778, 0.08804, 0.1639, 0.3983, 0.9507", \
+            "0.0949, 0.1175, 0.1863, 0.4066, 0.9539" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.183, 0.2107, 0.2796, 0.4321, 0.7638", \
-            "0.2132, 0.2401, 0.3097, 0.4625, 0.7943", \
-            "0.2919, 0.3189, 0.3887, 0.542, 0.8741", \
-            "0.4846, 0.5194, 0.5997, 0.7582, 1.092", \
-            "0.6314, 0.6744, 0.7678, 0.9335, 1.267" \
+            "0.1729, 0.2, 0.2677, 0.4195, 0.7511", \
+            "0.2033, 0.2294, 0.2979, 0.45, 0.782", \
+            "0.2812, 0.3077, 0.3764, 0.529, 0.861", \
+            "0.4651, 0.4994, 0.5787, 0.7362, 1.069", \
+            "0.6007, 0.6434, 0.7357, 0.9001, 1.233" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04486, 0.06475, 0.1334, 0.323, 0.7636", \
-            "0.04495, 0.06486, 0.1337, 0.323, 0.7634", \
-            "0.04678, 0.06615, 0.1343, 0.3235, 0.7636", \
-            "0.0709, 0.09021, 0.1528, 0.3329, 0.7671", \
-            "0.09668, 0.1179, 0.1773, 0.3461, 0.7723" \
+            "0.04301, 0.06276, 0.1316, 0.322, 0.763", \
+            "0.04309, 0.0629, 0.1318, 0.3224, 0.7631", \
+            "0.04547, 0.06454, 0.1327, 0.3225, 0.7631", \
+            "0.07005, 0.08904, 0.1512, 0.3313, 0.7665", \
+            "0.09638, 0.1173, 0.1759, 0.3446, 0.7717" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.145, 0.1694, 0.2402, 0.4143, 0.8032", \
-            "0.1768, 0.2011, 0.272, 0.4466, 0.8355", \
-            "0.2625, 0.2874, 0.3586, 0.5335, 0.9227", \
-            "0.4687, 0.5027, 0.5828, 0.7594, 1.149", \
-            "0.6283, 0.6722, 0.7667, 0.9469, 1.336" \
+            "0.1478, 0.1724, 0.2435, 0.4178, 0.8069", \
+            "0.1795, 0.2041, 0.2753, 0.45, 0.839", \
+            "0.2658, 0.291, 0.3623, 0.5375, 0.9267", \
+            "0.4772, 0.5112, 0.5915, 0.7681, 1.158", \
+            "0.6449, 0.6887, 0.7828, 0.963, 1.352" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03845, 0.06095, 0.1484, 0.393, 0.9486", \
-            "0.03858, 0.06115, 0.1484, 0.3932, 0.9486", \
-            "0.04162, 0.06322, 0.1491, 0.3933, 0.9487", \
-            "0.06727, 0.08743, 0.1633, 0.3979, 0.9506", \
-            "0.09434, 0.1171, 0.1858, 0.4061, 0.9535" \
+            "0.03895, 0.06142, 0.1488, 0.3933, 0.9489", \
+            "0.039, 0.06156, 0.149, 0.3936, 0.9489", \
+            "0.04199, 0.06362, 0.1496, 0.3937, 0.9491", \
+            "0.06783, 0.08794, 0.1638, 0.3984, 0.9509", \
+            "0.09502, 0.1176, 0.1862, 0.4066, 0.9542" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1887, 0.2166, 0.2856, 0.438, 0.7697", \
-            "0.2177, 0.2446, 0.3144, 0.4672, 0.799", \
-            "0.2951, 0.3221, 0.392, 0.5453, 0.8773", \
-            "0.4864, 0.5211, 0.6015, 0.7603, 1.094", \
-            "0.6329, 0.6758, 0.7692, 0.9351, 1.269" \
+            "0.1783, 0.2056, 0.2734, 0.4252, 0.7568", \
+            "0.2075, 0.2337, 0.3023, 0.4545, 0.7862", \
+            "0.2841, 0.3106, 0.3794, 0.5321, 0.8641", \
+            "0.4666, 0.5009, 0.5802, 0.7381, 1.072", \
+            "0.6019, 0.6445, 0.7368, 0.9014, 1.235" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04503, 0.06492, 0.1336, 0.323, 0.7636", \
-            "0.04508, 0.06504, 0.1338, 0.3234, 0.7636", \
-            "0.04698, 0.06642, 0.1346, 0.3237, 0.7636", \
-            "0.07078, 0.09021, 0.1531, 0.3332, 0.7675", \
-            "0.0965, 0.1178, 0.1773, 0.3464, 0.7728" \
+            "0.04322, 0.06295, 0.1318, 0.3221, 0.7631", \
+            "0.04329, 0.06309, 0.1322, 0.3224, 0.7631", \
+            "0.04566, 0.06478, 0.1329, 0.3225, 0.7631", \
+            "0.06995, 0.08896, 0.1515, 0.3317, 0.7669", \
+            "0.09625, 0.1171, 0.176, 0.345, 0.7722" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1144, 0.1389, 0.2098, 0.3837, 0.7726", \
-            "0.1437, 0.168, 0.2389, 0.4134, 0.8023", \
-            "0.224, 0.2505, 0.3229, 0.4978, 0.887", \
-            "0.3831, 0.4229, 0.509, 0.6858, 1.076", \
-            "0.4981, 0.5484, 0.6552, 0.8382, 1.227" \
+            "0.1158, 0.1406, 0.2118, 0.3859, 0.7748", \
+            "0.145, 0.1696, 0.2407, 0.4155, 0.8044", \
+            "0.2264, 0.2531, 0.3257, 0.5007, 0.8899", \
+            "0.3914, 0.4316, 0.5179, 0.6945, 1.084", \
+            "0.5149, 0.5657, 0.6727, 0.8552, 1.243" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03764, 0.06036, 0.1482, 0.393, 0.9486", \
-            "0.0377, 0.06059, 0.1485, 0.393, 0.9486", \
-            "0.0466, 0.06731, 0.1509, 0.3932, 0.9486", \
-            "0.08205, 0.1042, 0.173, 0.4011, 0.9519", \
-            "0.1128, 0.1405, 0.2075, 0.4134, 0.9563" \
+            "0.03809, 0.0608, 0.1486, 0.3933, 0.9489", \
+            "0.03817, 0.06107, 0.1488, 0.3934, 0.9489", \
+            "0.04719, 0.06783, 0.1511, 0.3936, 0.949", \
+            "0.08396, 0.1058, 0.1738, 0.4016, 0.9523", \
+            "0.1156, 0.143, 0.2088, 0.4144, 0.9566" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1437, 0.1704, 0.2387, 0.3898, 0.7209", \
-            "0.1703, 0.1965, 0.2649, 0.4163, 0.7472", \
-            "0.2518, 0.2796, 0.3493, 0.5016, 0.8327", \
-            "0.4147, 0.4529, 0.5363, 0.6948, 1.029", \
-            "0.5318, 0.5789, 0.6791, 0.8458, 1.178" \
+            "0.1361, 0.1623, 0.2294, 0.3798, 0.7109", \
+            "0.1632, 0.1888, 0.2561, 0.407, 0.7378", \
+            "0.2427, 0.27, 0.339, 0.4908, 0.8217", \
+            "0.3965, 0.4342, 0.5162, 0.6732, 1.007", \
+            "0.5032, 0.5499, 0.6485, 0.8132, 1.145" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04283, 0.06282, 0.132, 0.3218, 0.7625", \
-            "0.04271, 0.06294, 0.1323, 0.3223, 0.7627", \
-            "0.04967, 0.0685, 0.1344, 0.3225, 0.7626", \
-            "0.08317, 0.1028, 0.161, 0.3367, 0.7696", \
-            "0.1123, 0.1362, 0.193, 0.3526, 0.7755" \
+            "0.04117, 0.06097, 0.1303, 0.321, 0.7622", \
+            "0.04112, 0.0611, 0.1305, 0.3212, 0.7622", \
+            "0.0487, 0.06734, 0.1332, 0.322, 0.7623", \
+            "0.08299, 0.102, 0.1588, 0.3349, 0.769", \
+            "0.113, 0.1361, 0.1916, 0.3508, 0.7746" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.188, 0.216, 0.2868, 0.4608, 0.8512", \
-            "0.2273, 0.2518, 0.3228, 0.4969, 0.8859", \
-            "0.3132, 0.3378, 0.409, 0.5841, 0.9731", \
-            "0.4815, 0.5066, 0.578, 0.753, 1.141", \
-            "0.6045, 0.631, 0.7036, 0.8791, 1.267" \
+            "0.1841, 0.2111, 0.282, 0.4562, 0.8467", \
+            "0.2225, 0.2472, 0.3184, 0.4922, 0.8813", \
+            "0.3048, 0.3297, 0.401, 0.5762, 0.9652", \
+            "0.4616, 0.4868, 0.5584, 0.7333, 1.122", \
+            "0.5728, 0.5993, 0.672, 0.8475, 1.236" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03928, 0.06172, 0.1488, 0.3931, 0.9487", \
-            "0.03933, 0.06187, 0.149, 0.3933, 0.9487", \
-            "0.03967, 0.06194, 0.1491, 0.3934, 0.9487", \
-            "0.04194, 0.06371, 0.1496, 0.3924, 0.9482", \
-            "0.04718, 0.0678, 0.1518, 0.3936, 0.9478" \
+            "0.03964, 0.06209, 0.1492, 0.3934, 0.949", \
+            "0.03968, 0.06225, 0.1494, 0.3938, 0.9489", \
+            "0.03994, 0.06246, 0.1494, 0.3935, 0.949", \
+            "0.04195, 0.06374, 0.1498, 0.3931, 0.9485", \
+            "0.04695, 0.06766, 0.1518, 0.394, 0.9481" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2225, 0.2492, 0.3184, 0.4705, 0.8034", \
-            "0.2563, 0.2831, 0.3523, 0.5034, 0.8349", \
-            "0.3327, 0.3595, 0.429, 0.5822, 0.9136", \
-            "0.4988, 0.5255, 0.5948, 0.7473, 1.077", \
-            "0.6304, 0.658, 0.7286, 0.882, 1.213" \
+            "0.2111, 0.2371, 0.3051, 0.4564, 0.7892", \
+            "0.2452, 0.2712, 0.3393, 0.4895, 0.8209", \
+            "0.3225, 0.3486, 0.4169, 0.5692, 0.9005", \
+            "0.4914, 0.5175, 0.5857, 0.7376, 1.068", \
+            "0.6277, 0.6548, 0.7242, 0.8771, 1.208" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04503, 0.06495, 0.1336, 0.3231, 0.7636", \
-            "0.04511, 0.06507, 0.1337, 0.3235, 0.7635", \
-            "0.04509, 0.06506, 0.1338, 0.3233, 0.7635", \
-            "0.04572, 0.06552, 0.1338, 0.3221, 0.7622", \
-            "0.0495, 0.06884, 0.1362, 0.3239, 0.7622" \
+            "0.04321, 0.06299, 0.1318, 0.3221, 0.763", \
+            "0.0433, 0.06305, 0.1321, 0.3222, 0.7631", \
+            "0.04329, 0.06313, 0.1322, 0.3224, 0.7632", \
+            "0.0442, 0.06383, 0.1321, 0.321, 0.762", \
+            "0.04828, 0.06728, 0.1345, 0.3232, 0.762" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.188, 0.216, 0.2868, 0.4608, 0.8512", \
-            "0.2273, 0.2518, 0.3228, 0.4969, 0.8859", \
-            "0.3132, 0.3378, 0.409, 0.5841, 0.9731", \
-            "0.4815, 0.5066, 0.578, 0.753, 1.141", \
-            "0.6045, 0.631, 0.7036, 0.8791, 1.267" \
+            "0.1841, 0.2111, 0.282, 0.4562, 0.8467", \
+            "0.2225, 0.2472, 0.3184, 0.4922, 0.8813", \
+            "0.3048, 0.3297, 0.401, 0.5762, 0.9652", \
+            "0.4616, 0.4868, 0.5584, 0.7333, 1.122", \
+            "0.5728, 0.5993, 0.6727, 0.8552, 1.243" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03928, 0.06172, 0.1488, 0.3931, 0.9487", \
-            "0.03933, 0.06187, 0.149, 0.3933, 0.9487", \
-            "0.0466, 0.06731, 0.1509, 0.3934, 0.9487", \
-            "0.08205, 0.1042, 0.173, 0.4011, 0.9519", \
-            "0.1128, 0.1405, 0.2075, 0.4134, 0.9563" \
+            "0.03964, 0.06209, 0.1492, 0.3934, 0.949", \
+            "0.03968, 0.06225, 0.1494, 0.3938, 0.9489", \
+            "0.04719, 0.06783, 0.1511, 0.3936, 0.949", \
+            "0.08396, 0.1058, 0.1738, 0.4016, 0.9523", \
+            "0.1156, 0.143, 0.2088, 0.4144, 0.9566" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2225, 0.2492, 0.3184, 0.4705, 0.8034", \
-            "0.2563, 0.2831, 0.3523, 0.5034, 0.8349", \
-            "0.3327, 0.3595, 0.429, 0.5822, 0.9136", \
-            "0.4988, 0.5255, 0.5948, 0.7473, 1.077", \
-            "0.6304, 0.658, 0.7286, 0.882, 1.213" \
+            "0.2111, 0.2371, 0.3051, 0.4564, 0.7892", \
+            "0.2452, 0.2712, 0.3393, 0.4895, 0.8209", \
+            "0.3225, 0.3486, 0.4169, 0.5692, 0.9005", \
+            "0.4914, 0.5175, 0.5857, 0.7376, 1.068", \
+            "0.6277, 0.6548, 0.7242, 0.8771, 1.208" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04503, 0.06495, 0.1336, 0.3231, 0.7636", \
-            "0.04511, 0.06507, 0.1337, 0.3235, 0.7635", \
-            "0.04967, 0.0685, 0.1344, 0.3233, 0.7635", \
-            "0.08317, 0.1028, 0.161, 0.3367, 0.7696", \
-            "0.1123, 0.1362, 0.193, 0.3526, 0.7755" \
+            "0.04321, 0.06299, 0.1318, 0.3221, 0.763", \
+            "0.0433, 0.06305, 0.1321, 0.3222, 0.7631", \
+            "0.0487, 0.06734, 0.1332, 0.3224, 0.7632", \
+            "0.08299, 0.102, 0.1588, 0.3349, 0.769", \
+            "0.113, 0.1361, 0.1916, 0.3508, 0.7746" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005529, 0.00576, 0.005949, 0.00609, 0.00617", \
-            "0.005514, 0.005626, 0.005839, 0.005912, 0.005968", \
-            "0.005417, 0.005502, 0.005683, 0.005836, 0.005924", \
-            "0.005807, 0.00581, 0.005895, 0.006038, 0.006162", \
-            "0.006918, 0.006851, 0.006849, 0.006944, 0.007059" \
+            "0.005192, 0.005429, 0.005622, 0.005767, 0.005848", \
+            "0.005175, 0.005291, 0.005506, 0.005595, 0.005653", \
+            "0.005078, 0.005164, 0.005346, 0.005502, 0.005592", \
+            "0.005467, 0.005469, 0.005555, 0.005701, 0.005827", \
+            "0.006568, 0.006485, 0.006494, 0.00659, 0.006706" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00856, 0.009428, 0.009599, 0.009712, 0.01086", \
-            "0.009109, 0.009259, 0.009525, 0.009653, 0.009726", \
-            "0.009062, 0.00916, 0.009394, 0.009569, 0.009703", \
-            "0.009504, 0.009502, 0.00961, 0.009799, 0.009947", \
-            "0.01066, 0.01057, 0.01057, 0.0107, 0.01084" \
+            "0.008571, 0.009252, 0.00943, 0.009854, 0.008277", \
+            "0.008947, 0.009092, 0.009367, 0.00946, 0.009656", \
+            "0.008892, 0.008994, 0.00924, 0.009407, 0.009539", \
+            "0.009322, 0.009322, 0.009437, 0.00963, 0.009777", \
+            "0.01045, 0.01035, 0.01038, 0.01051, 0.01065" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00401, 0.004217, 0.00441, 0.004521, 0.004591", \
-            "0.003933, 0.004066, 0.00426, 0.004319, 0.004358", \
-            "0.003804, 0.003889, 0.004067, 0.004229, 0.004308", \
-            "0.004177, 0.00418, 0.004263, 0.004405, 0.004525", \
-            "0.005289, 0.005218, 0.005216, 0.00531, 0.005423" \
+            "0.003832, 0.004046, 0.00425, 0.004382, 0.004461", \
+            "0.003765, 0.003887, 0.004095, 0.004182, 0.004235", \
+            "0.00364, 0.003727, 0.00391, 0.004078, 0.004166", \
+            "0.004021, 0.004023, 0.004109, 0.004255, 0.004381", \
+            "0.005123, 0.005049, 0.005047, 0.005144, 0.00526" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00988, 0.0111, 0.01121, 0.01152, 0.01183", \
-            "0.01068, 0.01085, 0.0111, 0.01124, 0.01134", \
-            "0.01062, 0.01072, 0.01096, 0.01116, 0.0113", \
-            "0.01103, 0.01103, 0.01115, 0.01135, 0.01151", \
-            "0.01219, 0.0121, 0.01211, 0.01225, 0.0124" \
+            "0.00978, 0.01075, 0.01084, 0.01095, 0.01067", \
+            "0.01032, 0.01048, 0.01074, 0.01083, 0.011", \
+            "0.01024, 0.01035, 0.0106, 0.01079, 0.01093", \
+            "0.01066, 0.01066, 0.01079, 0.011, 0.01116", \
+            "0.01179, 0.01171, 0.01173, 0.01187, 0.01203" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.003732, 0.00397, 0.004166, 0.004285, 0.004269", \
-            "0.003226, 0.00336, 0.003565, 0.003621, 0.003655", \
-            "0.003156, 0.003238, 0.00342, 0.003608, 0.003699", \
-            "0.004989, 0.004975, 0.005049, 0.005189, 0.005309", \
-            "0.00814, 0.008036, 0.008014, 0.008104, 0.008217" \
+            "0.00355, 0.0038, 0.00399, 0.004134, 0.004128", \
+            "0.003081, 0.003223, 0.003442, 0.003504, 0.003541", \
+            "0.003042, 0.003129, 0.003317, 0.003512, 0.003607", \
+            "0.004862, 0.004845, 0.004924, 0.005072, 0.005198", \
+            "0.007957, 0.007835, 0.00782, 0.007918, 0.008036" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01313, 0.01348, 0.01359, 0.01362, 0.01276", \
-            "0.0128, 0.01295, 0.01314, 0.01328, 0.01284", \
-            "0.01282, 0.0129, 0.01311, 0.01329, 0.01338", \
-            "0.01459, 0.01456, 0.01464, 0.01479, 0.0149", \
-            "0.01764, 0.0175, 0.01748, 0.01758, 0.0177" \
+            "0.01255, 0.01284, 0.01308, 0.01339, 0.01195", \
+            "0.01219, 0.01236, 0.01253, 0.01265, 0.01238", \
+            "0.01224, 0.01231, 0.01253, 0.0127, 0.01279", \
+            "0.01398, 0.01395, 0.01405, 0.0142, 0.01433", \
+            "0.01699, 0.01686, 0.01683, 0.01695, 0.01707" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01271, 0.01428, 0.01443, 0.01467, 0.01613", \
-            "0.014, 0.01412, 0.01428, 0.01376, 0.01389", \
-            "0.01403, 0.01412, 0.01434, 0.01445, 0.01455", \
-            "0.01474, 0.01484, 0.01503, 0.0152, 0.01528", \
-            "0.01613, 0.01622, 0.01638, 0.01656, 0.01664" \
+            "0.01221, 0.01341, 0.01352, 0.01361, 0.01503", \
+            "0.01311, 0.01323, 0.0134, 0.0138, 0.01269", \
+            "0.01317, 0.01327, 0.01349, 0.01362, 0.01371", \
+            "0.0139, 0.01401, 0.0142, 0.01436, 0.01445", \
+            "0.01527, 0.01535, 0.01552, 0.0157, 0.01579" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006652, 0.008734, 0.0089, 0.009087, 0.009233", \
-            "0.008152, 0.008294, 0.008535, 0.008653, 0.008745", \
-            "0.007903, 0.008035, 0.00828, 0.008467, 0.00855", \
-            "0.008548, 0.008655, 0.008882, 0.009077, 0.009178", \
-            "0.01006, 0.01014, 0.01034, 0.01055, 0.01068" \
+            "0.006822, 0.008373, 0.008538, 0.008709, 0.008851", \
+            "0.007825, 0.007968, 0.008206, 0.008305, 0.008387", \
+            "0.007618, 0.007758, 0.007999, 0.008172, 0.008245", \
+            "0.008279, 0.008391, 0.008619, 0.00881, 0.008902", \
+            "0.00977, 0.009853, 0.01005, 0.01026, 0.01037" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008219, 0.009125, 0.009296, 0.009477, 0.0102", \
-            "0.008611, 0.008741, 0.00892, 0.008689, 0.008771", \
-            "0.008591, 0.008681, 0.008878, 0.00903, 0.009125", \
-            "0.009862, 0.009908, 0.01004, 0.01019, 0.01029", \
-            "0.01214, 0.01213, 0.0122, 0.01233, 0.01243" \
+            "0.007877, 0.008606, 0.008755, 0.00887, 0.009579", \
+            "0.008097, 0.008228, 0.008418, 0.008654, 0.008116", \
+            "0.008107, 0.0082, 0.008404, 0.008567, 0.008658", \
+            "0.009379, 0.009425, 0.009561, 0.009718, 0.009823", \
+            "0.01161, 0.01159, 0.01167, 0.01181, 0.01191" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.009892, 0.01111, 0.01125, 0.01135, 0.011", \
-            "0.01048, 0.01062, 0.01084, 0.01097, 0.01079", \
-            "0.01036, 0.01047, 0.01069, 0.01088, 0.01097", \
-            "0.01157, 0.01161, 0.01176, 0.01193, 0.01204", \
-            "0.01385, 0.01382, 0.01391, 0.01407, 0.01419" \
+            "0.009687, 0.0106, 0.01081, 0.01105, 0.0104", \
+            "0.01001, 0.01016, 0.01037, 0.01048, 0.01038", \
+            "0.009927, 0.01003, 0.01026, 0.01044, 0.01052", \
+            "0.01113, 0.01117, 0.01133, 0.01151, 0.01161", \
+            "0.01338, 0.01335, 0.01344, 0.0136, 0.01372" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003218;
-      rise_capacitance : 0.003254;
-      rise_capacitance_range (0.002936, 0.003564);
-      fall_capacitance : 0.003183;
-      fall_capacitance_range (0.002869, 0.003497);
+      capacitance : 0.002898;
+      rise_capacitance : 0.002931;
+      rise_capacitance_range (0.002621, 0.003235);
+      fall_capacitance : 0.002865;
+      fall_capacitance_range (0.002557, 0.003171);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001302");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.001335");
+          values ("0.00134");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003093;
-      rise_capacitance : 0.003129;
-      rise_capacitance_range (0.002763, 0.003487);
-      fall_capacitance : 0.003058;
-      fall_capacitance_range (0.002695, 0.00342);
+      capacitance : 0.00287;
+      rise_capacitance : 0.002903;
+      rise_capacitance_range (0.002538, 0.003263);
+      fall_capacitance : 0.002837;
+      fall_capacitance_range (0.002474, 0.003199);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001751");
+          values ("-0.001608");
         }
         fall_power (scalar) {
-          values ("0.001773");
+          values ("0.001629");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006789;
-      rise_capacitance : 0.006758;
-      rise_capacitance_range (0.005459, 0.008047);
-      fall_capacitance : 0.00682;
-      fall_capacitance_range (0.005625, 0.008047);
+      capacitance : 0.006139;
+      rise_capacitance : 0.006109;
+      rise_capacitance_range (0.004896, 0.007313);
+      fall_capacitance : 0.006169;
+      fall_capacitance_range (0.005059, 0.007314);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006981");
+          values ("-0.0006734");
         }
         fall_power (scalar) {
-          values ("0.006994");
+          values ("0.00649");
         }
       }
     }

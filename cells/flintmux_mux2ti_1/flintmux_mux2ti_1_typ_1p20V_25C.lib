@@ -50,38 +50,38 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 16.3296;
-    cell_leakage_power : 173.9;
+    area : 14.5152;
+    cell_leakage_power : 173.7;
     leakage_power () {
-      value : 178.9;
+      value : 177.9;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 191.2;
+      value : 191.8;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 174.8;
+      value : 172.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 185;
+      value : 187.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 193.8;
+      value : 193.2;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 187;
+      value : 186.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 144.6;
+      value : 143;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 135.9;
+      value : 137.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09395, 0.1097, 0.1552, 0.2664, 0.5134", \
-            "0.1215, 0.1372, 0.1828, 0.2947, 0.543", \
-            "0.1877, 0.205, 0.2519, 0.3639, 0.6126", \
-            "0.323, 0.3479, 0.4039, 0.5177, 0.7662", \
-            "0.4257, 0.457, 0.5252, 0.6445, 0.8934" \
+            "0.09559, 0.1115, 0.1572, 0.2685, 0.5155", \
+            "0.1232, 0.1391, 0.1848, 0.2968, 0.5452", \
+            "0.1906, 0.208, 0.255, 0.3671, 0.6157", \
+            "0.3314, 0.3564, 0.4123, 0.5261, 0.7747", \
+            "0.4425, 0.4736, 0.5415, 0.6605, 0.9094" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02477, 0.03933, 0.09569, 0.2537, 0.6131", \
-            "0.0248, 0.03942, 0.09586, 0.2538, 0.6132", \
-            "0.03009, 0.0439, 0.09801, 0.2545, 0.6134", \
-            "0.05145, 0.06596, 0.1124, 0.2593, 0.6152", \
-            "0.07047, 0.08806, 0.1334, 0.2688, 0.6185" \
+            "0.02504, 0.03958, 0.0959, 0.2539, 0.6132", \
+            "0.02513, 0.03973, 0.09594, 0.2539, 0.6134", \
+            "0.03038, 0.04414, 0.09822, 0.2546, 0.6134", \
+            "0.05187, 0.06623, 0.1127, 0.2596, 0.6155", \
+            "0.07111, 0.08841, 0.1335, 0.2692, 0.6191" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1189, 0.1361, 0.1789, 0.271, 0.4684", \
-            "0.1448, 0.1617, 0.2048, 0.2973, 0.4961", \
-            "0.2077, 0.2258, 0.2707, 0.3641, 0.5631", \
-            "0.3383, 0.3628, 0.417, 0.5159, 0.7159", \
-            "0.4375, 0.4673, 0.5322, 0.639, 0.8413" \
+            "0.1129, 0.1298, 0.1718, 0.2634, 0.4608", \
+            "0.139, 0.1554, 0.1978, 0.2898, 0.4885", \
+            "0.2002, 0.2181, 0.2623, 0.3554, 0.5542", \
+            "0.3228, 0.347, 0.4007, 0.4989, 0.6986", \
+            "0.412, 0.4416, 0.506, 0.6119, 0.8138" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02821, 0.04053, 0.08215, 0.1958, 0.4607", \
-            "0.02824, 0.04062, 0.08227, 0.196, 0.4609", \
-            "0.03283, 0.04493, 0.08539, 0.1972, 0.4612", \
-            "0.05245, 0.0655, 0.1029, 0.2071, 0.4654", \
-            "0.07067, 0.08586, 0.1237, 0.221, 0.4716" \
+            "0.02714, 0.03932, 0.08101, 0.1951, 0.4604", \
+            "0.02715, 0.03948, 0.08125, 0.1952, 0.4607", \
+            "0.03206, 0.04404, 0.08446, 0.1965, 0.4608", \
+            "0.05217, 0.06495, 0.102, 0.2063, 0.4652", \
+            "0.07081, 0.08574, 0.1232, 0.2202, 0.4712" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09131, 0.1069, 0.1522, 0.2634, 0.5104", \
-            "0.1201, 0.1357, 0.181, 0.2927, 0.541", \
-            "0.1875, 0.2047, 0.2514, 0.3635, 0.6121", \
-            "0.3232, 0.3482, 0.4042, 0.5179, 0.7665", \
-            "0.4259, 0.4573, 0.5256, 0.6448, 0.8937" \
+            "0.09314, 0.1089, 0.1544, 0.2658, 0.5128", \
+            "0.1219, 0.1376, 0.1832, 0.2951, 0.5434", \
+            "0.1903, 0.2077, 0.2546, 0.3667, 0.6153", \
+            "0.3316, 0.3566, 0.4125, 0.5263, 0.7749", \
+            "0.4426, 0.4738, 0.5418, 0.6607, 0.9096" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02432, 0.03888, 0.09543, 0.2536, 0.6131", \
-            "0.02437, 0.03895, 0.09557, 0.2538, 0.6131", \
-            "0.02993, 0.04364, 0.09782, 0.2544, 0.6134", \
-            "0.05151, 0.06601, 0.1124, 0.2592, 0.6154", \
-            "0.07057, 0.08819, 0.1333, 0.2687, 0.6186" \
+            "0.02465, 0.0392, 0.09569, 0.2538, 0.6132", \
+            "0.02472, 0.03935, 0.09578, 0.2539, 0.6133", \
+            "0.03024, 0.044, 0.09812, 0.2546, 0.6135", \
+            "0.05196, 0.06631, 0.1126, 0.2596, 0.6157", \
+            "0.07123, 0.08854, 0.1335, 0.2692, 0.6192" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1224, 0.1396, 0.1824, 0.2745, 0.4719", \
-            "0.1473, 0.1642, 0.2074, 0.2999, 0.4987", \
-            "0.2092, 0.2274, 0.2724, 0.3659, 0.5648", \
-            "0.3392, 0.3636, 0.4179, 0.5169, 0.7171", \
-            "0.4382, 0.4679, 0.5328, 0.6397, 0.842" \
+            "0.1162, 0.1331, 0.1752, 0.2668, 0.4642", \
+            "0.1412, 0.1577, 0.2002, 0.2923, 0.491", \
+            "0.2016, 0.2195, 0.2638, 0.357, 0.5558", \
+            "0.3236, 0.3478, 0.4014, 0.4996, 0.6995", \
+            "0.4126, 0.4421, 0.5064, 0.6125, 0.8145" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02827, 0.0406, 0.08224, 0.1958, 0.4608", \
-            "0.02829, 0.0407, 0.08242, 0.196, 0.4608", \
-            "0.03285, 0.04501, 0.08562, 0.1973, 0.4612", \
-            "0.05231, 0.06539, 0.1029, 0.2073, 0.4657", \
-            "0.07056, 0.08576, 0.1237, 0.2213, 0.4717" \
+            "0.02722, 0.03941, 0.0811, 0.1952, 0.4605", \
+            "0.02726, 0.03951, 0.08125, 0.1953, 0.4607", \
+            "0.03212, 0.0441, 0.08471, 0.1967, 0.4608", \
+            "0.05203, 0.06489, 0.102, 0.2066, 0.4655", \
+            "0.07072, 0.0857, 0.1232, 0.2203, 0.4714" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07172, 0.08743, 0.1328, 0.2439, 0.4913", \
-            "0.1009, 0.1164, 0.1617, 0.273, 0.5207", \
-            "0.1593, 0.1782, 0.2259, 0.3384, 0.5867", \
-            "0.2627, 0.2911, 0.3527, 0.4669, 0.7152", \
-            "0.3355, 0.3701, 0.4476, 0.5714, 0.8203" \
+            "0.07269, 0.0886, 0.1342, 0.2454, 0.4929", \
+            "0.1019, 0.1176, 0.1631, 0.2745, 0.5222", \
+            "0.1617, 0.1808, 0.2287, 0.3411, 0.5895", \
+            "0.2713, 0.3, 0.3617, 0.4758, 0.724", \
+            "0.353, 0.3878, 0.4655, 0.589, 0.8377" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02366, 0.0384, 0.09526, 0.2536, 0.6131", \
-            "0.02407, 0.03878, 0.09545, 0.2538, 0.6131", \
-            "0.03498, 0.04797, 0.09997, 0.255, 0.6132", \
-            "0.06053, 0.07758, 0.1216, 0.2622, 0.6168", \
-            "0.08329, 0.1038, 0.1521, 0.2779, 0.6218" \
+            "0.02398, 0.03871, 0.09553, 0.2538, 0.6132", \
+            "0.02438, 0.03911, 0.09578, 0.2539, 0.6132", \
+            "0.03565, 0.04847, 0.1003, 0.2552, 0.6133", \
+            "0.06209, 0.079, 0.1223, 0.2623, 0.6169", \
+            "0.0855, 0.1059, 0.1534, 0.2784, 0.6219" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09183, 0.1086, 0.1508, 0.2423, 0.4392", \
-            "0.1187, 0.1351, 0.1774, 0.2692, 0.467", \
-            "0.1803, 0.1993, 0.2449, 0.3389, 0.5372", \
-            "0.291, 0.3178, 0.3754, 0.4746, 0.6742", \
-            "0.3739, 0.4064, 0.4776, 0.5876, 0.7895" \
+            "0.08756, 0.1039, 0.1455, 0.2365, 0.4334", \
+            "0.1147, 0.1307, 0.1724, 0.2637, 0.4614", \
+            "0.1739, 0.1926, 0.2374, 0.331, 0.5291", \
+            "0.2768, 0.3034, 0.3602, 0.4582, 0.6576", \
+            "0.35, 0.3822, 0.4527, 0.5613, 0.7627" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02673, 0.03915, 0.08118, 0.1951, 0.4601", \
-            "0.02667, 0.03932, 0.08137, 0.1954, 0.4604", \
-            "0.03638, 0.04803, 0.0878, 0.198, 0.4607", \
-            "0.06123, 0.0755, 0.1107, 0.2102, 0.4677", \
-            "0.08336, 0.1007, 0.1395, 0.2298, 0.4746" \
+            "0.02582, 0.03809, 0.08012, 0.1945, 0.4599", \
+            "0.02583, 0.03833, 0.08025, 0.1948, 0.4602", \
+            "0.03599, 0.04731, 0.08674, 0.1975, 0.4604", \
+            "0.06161, 0.07543, 0.1098, 0.2092, 0.4669", \
+            "0.08444, 0.1013, 0.139, 0.2287, 0.4742" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1212, 0.137, 0.1823, 0.2936, 0.5409", \
-            "0.1547, 0.1704, 0.2158, 0.3271, 0.5756", \
-            "0.2165, 0.2322, 0.2775, 0.3896, 0.6386", \
-            "0.3279, 0.3444, 0.3905, 0.5024, 0.7507", \
-            "0.4078, 0.4259, 0.4732, 0.5858, 0.8346" \
+            "0.1182, 0.1341, 0.1796, 0.2909, 0.5383", \
+            "0.1514, 0.1673, 0.2128, 0.3242, 0.573", \
+            "0.2097, 0.2255, 0.271, 0.383, 0.632", \
+            "0.3117, 0.3282, 0.3743, 0.4863, 0.7347", \
+            "0.3813, 0.3993, 0.4466, 0.5592, 0.8081" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02484, 0.03937, 0.09571, 0.2537, 0.6131", \
-            "0.02489, 0.03948, 0.09582, 0.2539, 0.6133", \
-            "0.02499, 0.03947, 0.09572, 0.254, 0.6133", \
-            "0.0282, 0.04196, 0.09695, 0.2537, 0.6124", \
-            "0.03313, 0.04617, 0.09923, 0.2553, 0.6134" \
+            "0.02508, 0.03962, 0.09596, 0.2539, 0.6132", \
+            "0.02512, 0.03972, 0.09609, 0.2538, 0.6135", \
+            "0.02513, 0.0396, 0.09588, 0.2542, 0.6134", \
+            "0.02814, 0.04193, 0.09703, 0.254, 0.6127", \
+            "0.03288, 0.04598, 0.09922, 0.2553, 0.6136" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1423, 0.1591, 0.202, 0.294, 0.491", \
-            "0.1725, 0.1894, 0.2324, 0.3242, 0.5232", \
-            "0.228, 0.2447, 0.2872, 0.3799, 0.5788", \
-            "0.341, 0.3581, 0.4013, 0.4938, 0.6921", \
-            "0.4276, 0.4456, 0.4902, 0.584, 0.7836" \
+            "0.1354, 0.1519, 0.194, 0.2854, 0.4824", \
+            "0.166, 0.1824, 0.2247, 0.3161, 0.5149", \
+            "0.2222, 0.2385, 0.2803, 0.3724, 0.5712", \
+            "0.3382, 0.3549, 0.3974, 0.4895, 0.6878", \
+            "0.43, 0.4477, 0.4917, 0.585, 0.7845" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02827, 0.0406, 0.08228, 0.1958, 0.4608", \
-            "0.02828, 0.04067, 0.08235, 0.1962, 0.4609", \
-            "0.02777, 0.04007, 0.08189, 0.1962, 0.461", \
-            "0.02948, 0.04168, 0.08285, 0.1958, 0.4593", \
-            "0.03347, 0.04526, 0.0857, 0.1982, 0.4615" \
+            "0.02721, 0.03946, 0.08117, 0.1952, 0.4605", \
+            "0.02723, 0.03952, 0.08138, 0.1952, 0.4607", \
+            "0.02683, 0.03902, 0.08084, 0.1953, 0.4605", \
+            "0.02871, 0.04077, 0.08195, 0.1951, 0.4594", \
+            "0.03278, 0.04445, 0.08474, 0.1976, 0.4613" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1212, 0.137, 0.1823, 0.2936, 0.5409", \
-            "0.1547, 0.1704, 0.2158, 0.3271, 0.5756", \
-            "0.2165, 0.2322, 0.2775, 0.3896, 0.6386", \
-            "0.3279, 0.3444, 0.3905, 0.5024, 0.7507", \
-            "0.4078, 0.4259, 0.4732, 0.5858, 0.8346" \
+            "0.1182, 0.1341, 0.1796, 0.2909, 0.5383", \
+            "0.1514, 0.1673, 0.2128, 0.3242, 0.573", \
+            "0.2097, 0.2255, 0.271, 0.383, 0.632", \
+            "0.3117, 0.3282, 0.3743, 0.4863, 0.7347", \
+            "0.3813, 0.3993, 0.4655, 0.589, 0.8377" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02484, 0.03937, 0.09571, 0.2537, 0.6131", \
-            "0.02489, 0.03948, 0.09582, 0.2539, 0.6133", \
-            "0.03498, 0.04797, 0.09997, 0.255, 0.6133", \
-            "0.06053, 0.07758, 0.1216, 0.2622, 0.6168", \
-            "0.08329, 0.1038, 0.1521, 0.2779, 0.6218" \
+            "0.02508, 0.03962, 0.09596, 0.2539, 0.6132", \
+            "0.02512, 0.03972, 0.09609, 0.2539, 0.6135", \
+            "0.03565, 0.04847, 0.1003, 0.2552, 0.6134", \
+            "0.06209, 0.079, 0.1223, 0.2623, 0.6169", \
+            "0.0855, 0.1059, 0.1534, 0.2784, 0.6219" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1423, 0.1591, 0.202, 0.294, 0.491", \
-            "0.1725, 0.1894, 0.2324, 0.3242, 0.5232", \
-            "0.228, 0.2447, 0.2872, 0.3799, 0.5788", \
-            "0.341, 0.3581, 0.4013, 0.4938, 0.6921", \
-            "0.4276, 0.4456, 0.4902, 0.5876, 0.7895" \
+            "0.1354, 0.1519, 0.194, 0.2854, 0.4824", \
+            "0.166, 0.1824, 0.2247, 0.3161, 0.5149", \
+            "0.2222, 0.2385, 0.2803, 0.3724, 0.5712", \
+            "0.3382, 0.3549, 0.3974, 0.4895, 0.6878", \
+            "0.43, 0.4477, 0.4917, 0.585, 0.7845" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02827, 0.0406, 0.08228, 0.1958, 0.4608", \
-            "0.02828, 0.04067, 0.08235, 0.1962, 0.4609", \
-            "0.03638, 0.04803, 0.0878, 0.198, 0.461", \
-            "0.06123, 0.0755, 0.1107, 0.2102, 0.4677", \
-            "0.08336, 0.1007, 0.1395, 0.2298, 0.4746" \
+            "0.02721, 0.03946, 0.08117, 0.1952, 0.4605", \
+            "0.02723, 0.03952, 0.08138, 0.1952, 0.4607", \
+            "0.03599, 0.04731, 0.08674, 0.1975, 0.4605", \
+            "0.06161, 0.07543, 0.1098, 0.2092, 0.4669", \
+            "0.08444, 0.1013, 0.139, 0.2287, 0.4742" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006901, 0.007096, 0.00733, 0.0075, 0.007609", \
-            "0.006774, 0.006906, 0.007158, 0.007318, 0.007195", \
-            "0.006777, 0.006836, 0.007024, 0.007238, 0.007465", \
-            "0.008487, 0.00839, 0.008389, 0.008517, 0.008677", \
-            "0.01179, 0.01153, 0.01137, 0.01139, 0.01149" \
+            "0.006508, 0.006704, 0.006994, 0.00712, 0.007231", \
+            "0.006383, 0.006507, 0.006745, 0.006932, 0.00682", \
+            "0.006374, 0.006439, 0.006629, 0.006847, 0.007079", \
+            "0.008079, 0.007977, 0.007976, 0.008107, 0.008266", \
+            "0.01132, 0.01106, 0.01089, 0.01091, 0.01102" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01161, 0.01185, 0.01213, 0.01229, 0.0125", \
-            "0.01148, 0.01162, 0.01195, 0.01216, 0.01243", \
-            "0.01154, 0.0116, 0.01185, 0.01213, 0.0123", \
-            "0.01343, 0.01331, 0.01334, 0.01352, 0.0137", \
-            "0.01678, 0.01649, 0.01634, 0.01642, 0.01657" \
+            "0.01144, 0.01167, 0.0119, 0.01212, 0.01219", \
+            "0.01129, 0.01146, 0.01178, 0.01199, 0.01205", \
+            "0.01137, 0.01145, 0.01169, 0.01195, 0.01216", \
+            "0.01322, 0.01309, 0.01313, 0.01331, 0.01349", \
+            "0.01653, 0.01622, 0.01607, 0.01615, 0.0163" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004864, 0.00506, 0.005322, 0.005466, 0.005515", \
-            "0.004693, 0.004829, 0.005105, 0.005231, 0.005123", \
-            "0.004656, 0.004717, 0.004903, 0.005107, 0.005292", \
-            "0.006361, 0.006264, 0.006261, 0.006388, 0.006542", \
-            "0.009661, 0.009405, 0.009238, 0.009256, 0.009362" \
+            "0.004678, 0.004873, 0.005141, 0.005317, 0.005386", \
+            "0.004515, 0.004646, 0.004901, 0.005072, 0.004985", \
+            "0.004483, 0.004548, 0.004738, 0.004949, 0.005153", \
+            "0.00619, 0.006087, 0.006085, 0.006216, 0.006373", \
+            "0.009435, 0.009172, 0.009, 0.00902, 0.009131" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01367, 0.01397, 0.01415, 0.0144, 0.0148", \
-            "0.01353, 0.01367, 0.014, 0.01419, 0.0144", \
-            "0.01356, 0.01363, 0.01387, 0.01416, 0.01432", \
-            "0.01541, 0.0153, 0.01534, 0.01554, 0.01572", \
-            "0.01876, 0.01848, 0.01834, 0.01843, 0.01859" \
+            "0.01324, 0.01353, 0.01373, 0.01395, 0.01429", \
+            "0.01307, 0.01323, 0.01358, 0.01378, 0.0139", \
+            "0.01314, 0.0132, 0.01346, 0.01375, 0.01396", \
+            "0.01495, 0.01484, 0.01489, 0.01509, 0.01528", \
+            "0.01827, 0.01797, 0.01783, 0.01792, 0.01809" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.004216, 0.004471, 0.004769, 0.004809, 0.004823", \
-            "0.003615, 0.003767, 0.004045, 0.004209, 0.004192", \
-            "0.004207, 0.004253, 0.004435, 0.00464, 0.004787", \
-            "0.009452, 0.009309, 0.009292, 0.009418, 0.009553", \
-            "0.01761, 0.01725, 0.01704, 0.01705, 0.01716" \
+            "0.004021, 0.004298, 0.004611, 0.004613, 0.004683", \
+            "0.003475, 0.003626, 0.003923, 0.004102, 0.004085", \
+            "0.004089, 0.004144, 0.004334, 0.004552, 0.004706", \
+            "0.009276, 0.009119, 0.009104, 0.009237, 0.009382", \
+            "0.01729, 0.0169, 0.01668, 0.01669, 0.01681" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01652, 0.01668, 0.01697, 0.01705, 0.01742", \
-            "0.01598, 0.01614, 0.01645, 0.01659, 0.0164", \
-            "0.01672, 0.01677, 0.01698, 0.0172, 0.01727", \
-            "0.02203, 0.02187, 0.02185, 0.02201, 0.02215", \
-            "0.0302, 0.02976, 0.02956, 0.02959, 0.02973" \
+            "0.01578, 0.01594, 0.01626, 0.01633, 0.01651", \
+            "0.01527, 0.01545, 0.01576, 0.0159, 0.01571", \
+            "0.01603, 0.01608, 0.01631, 0.01655, 0.01663", \
+            "0.02127, 0.0211, 0.0211, 0.02127, 0.02144", \
+            "0.02931, 0.02888, 0.02865, 0.02871, 0.02884" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01765, 0.01782, 0.01798, 0.01809, 0.01798", \
-            "0.01754, 0.0177, 0.01784, 0.01809, 0.01924", \
-            "0.01786, 0.01803, 0.01827, 0.01846, 0.01865", \
-            "0.02036, 0.02044, 0.02068, 0.02091, 0.02109", \
-            "0.02424, 0.0243, 0.0245, 0.02474, 0.02487" \
+            "0.01662, 0.01676, 0.01689, 0.01702, 0.01656", \
+            "0.01652, 0.01664, 0.01679, 0.01702, 0.01832", \
+            "0.01685, 0.017, 0.01727, 0.01745, 0.01762", \
+            "0.0193, 0.01941, 0.01965, 0.01989, 0.02005", \
+            "0.02312, 0.02321, 0.02341, 0.02364, 0.02375" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01038, 0.01077, 0.011, 0.0112, 0.01117", \
-            "0.009988, 0.01014, 0.01046, 0.01061, 0.01069", \
-            "0.009968, 0.01012, 0.01042, 0.01068, 0.01076", \
-            "0.01232, 0.01242, 0.01269, 0.01294, 0.01307", \
-            "0.01658, 0.01663, 0.01684, 0.01709, 0.01731" \
+            "0.009998, 0.01035, 0.01058, 0.01076, 0.01072", \
+            "0.00962, 0.009796, 0.01009, 0.01024, 0.01029", \
+            "0.009657, 0.009817, 0.01012, 0.01037, 0.01045", \
+            "0.01199, 0.01211, 0.01238, 0.01262, 0.01273", \
+            "0.01618, 0.01624, 0.01644, 0.0167, 0.01691" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01093, 0.01114, 0.01137, 0.01145, 0.0114", \
-            "0.01058, 0.01073, 0.01094, 0.01115, 0.01172", \
-            "0.01103, 0.01114, 0.01135, 0.01155, 0.01172", \
-            "0.01491, 0.01487, 0.01499, 0.01516, 0.01532", \
-            "0.02093, 0.02077, 0.02077, 0.02089, 0.02101" \
+            "0.01032, 0.01053, 0.01075, 0.01082, 0.01062", \
+            "0.009997, 0.01013, 0.01035, 0.01056, 0.0112", \
+            "0.01047, 0.01057, 0.0108, 0.011, 0.01116", \
+            "0.01429, 0.01426, 0.01438, 0.01456, 0.01472", \
+            "0.02021, 0.02005, 0.02004, 0.02017, 0.02028" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01345, 0.01373, 0.01399, 0.01413, 0.01429", \
-            "0.01298, 0.01314, 0.01345, 0.0136, 0.01355", \
-            "0.01334, 0.01344, 0.0137, 0.01394, 0.01401", \
-            "0.01718, 0.01714, 0.01727, 0.01748, 0.01761", \
-            "0.02339, 0.0232, 0.0232, 0.02334, 0.02352" \
+            "0.01289, 0.01314, 0.01342, 0.01355, 0.01362", \
+            "0.01245, 0.01262, 0.01292, 0.01307, 0.013", \
+            "0.01284, 0.01295, 0.01321, 0.01346, 0.01354", \
+            "0.01663, 0.0166, 0.01674, 0.01694, 0.01708", \
+            "0.02275, 0.02256, 0.02255, 0.0227, 0.02288" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00337;
-      rise_capacitance : 0.003405;
-      rise_capacitance_range (0.003075, 0.00373);
-      fall_capacitance : 0.003334;
-      fall_capacitance_range (0.003005, 0.003663);
+      capacitance : 0.003047;
+      rise_capacitance : 0.00308;
+      rise_capacitance_range (0.002757, 0.003398);
+      fall_capacitance : 0.003013;
+      fall_capacitance_range (0.002691, 0.003335);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001711");
+          values ("-0.00172");
         }
         fall_power (scalar) {
-          values ("0.001736");
+          values ("0.001745");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003245;
-      rise_capacitance : 0.00328;
-      rise_capacitance_range (0.002902, 0.003653);
-      fall_capacitance : 0.003209;
-      fall_capacitance_range (0.002832, 0.003586);
+      capacitance : 0.003019;
+      rise_capacitance : 0.003053;
+      rise_capacitance_range (0.002674, 0.003426);
+      fall_capacitance : 0.002986;
+      fall_capacitance_range (0.002608, 0.003363);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002271");
+          values ("-0.002096");
         }
         fall_power (scalar) {
-          values ("0.002287");
+          values ("0.002112");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007027;
-      rise_capacitance : 0.006994;
-      rise_capacitance_range (0.005615, 0.008363);
-      fall_capacitance : 0.00706;
-      fall_capacitance_range (0.005794, 0.008364);
+      capacitance : 0.006373;
+      rise_capacitance : 0.006341;
+      rise_capacitance_range (0.00505, 0.007624);
+      fall_capacitance : 0.006405;
+      fall_capacitance_range (0.005225, 0.007624);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001066");
+          values ("-0.001027");
         }
         fall_power (scalar) {
-          values ("0.008812");
+          values ("0.008203");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 18.144;
-    cell_leakage_power : 399.1;
+    area : 16.3296;
+    cell_leakage_power : 399.5;
     leakage_power () {
-      value : 531;
+      value : 535.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 498;
+      value : 501.8;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 482.5;
+      value : 485.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 275.9;
+      value : 278.1;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 411.8;
+      value : 405.9;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 449.5;
+      value : 451.7;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 340.1;
+      value : 332.7;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 204.2;
+      value : 204.8;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07759, 0.09032, 0.1227, 0.1948, 0.3525", \
-            "0.1015, 0.1142, 0.1465, 0.2189, 0.3766", \
-            "0.1541, 0.1685, 0.2031, 0.276, 0.4342", \
-            "0.2606, 0.2799, 0.3241, 0.4017, 0.5601", \
-            "0.3433, 0.3658, 0.4192, 0.5057, 0.6672" \
+            "0.07982, 0.09274, 0.1254, 0.1976, 0.3554", \
+            "0.1038, 0.1167, 0.1494, 0.2219, 0.3797", \
+            "0.158, 0.1726, 0.2073, 0.2804, 0.4386", \
+            "0.2718, 0.2911, 0.3353, 0.413, 0.5714", \
+            "0.3644, 0.3867, 0.44, 0.5264, 0.688" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02066, 0.03065, 0.0658, 0.1649, 0.3944", \
-            "0.02079, 0.03084, 0.06599, 0.165, 0.3945", \
-            "0.02724, 0.03707, 0.07018, 0.1666, 0.395", \
-            "0.04792, 0.059, 0.09006, 0.1766, 0.3986", \
-            "0.06759, 0.07969, 0.1134, 0.1935, 0.4081" \
+            "0.02127, 0.03133, 0.06641, 0.1654, 0.3949", \
+            "0.02139, 0.03144, 0.06665, 0.1656, 0.395", \
+            "0.02786, 0.03776, 0.07073, 0.167, 0.3954", \
+            "0.04879, 0.05978, 0.0907, 0.1772, 0.3991", \
+            "0.06886, 0.08057, 0.1142, 0.1942, 0.4085" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0966, 0.1104, 0.1427, 0.2071, 0.3404", \
-            "0.1186, 0.1322, 0.1647, 0.2294, 0.3629", \
-            "0.1696, 0.1844, 0.219, 0.2849, 0.4189", \
-            "0.2756, 0.2942, 0.337, 0.4093, 0.5452", \
-            "0.3576, 0.3789, 0.4293, 0.5105, 0.6516" \
+            "0.09278, 0.1063, 0.1381, 0.2021, 0.3352", \
+            "0.1148, 0.1281, 0.1601, 0.2243, 0.3577", \
+            "0.1642, 0.1788, 0.2129, 0.2784, 0.4122", \
+            "0.2627, 0.2812, 0.3235, 0.3954, 0.531", \
+            "0.3348, 0.3559, 0.406, 0.4866, 0.6273" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02438, 0.03361, 0.06252, 0.139, 0.3188", \
-            "0.0244, 0.03372, 0.0627, 0.1393, 0.319", \
-            "0.0303, 0.03942, 0.06729, 0.1416, 0.3197", \
-            "0.04979, 0.05945, 0.08658, 0.1551, 0.3263", \
-            "0.06873, 0.07901, 0.108, 0.1735, 0.3385" \
+            "0.02368, 0.03281, 0.06164, 0.1383, 0.3184", \
+            "0.02371, 0.03291, 0.06179, 0.1386, 0.3188", \
+            "0.02991, 0.03889, 0.06651, 0.1411, 0.3191", \
+            "0.04993, 0.05937, 0.08629, 0.1544, 0.3259", \
+            "0.06935, 0.07933, 0.1081, 0.1729, 0.3382" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07606, 0.08869, 0.1209, 0.1929, 0.3506", \
-            "0.1009, 0.1134, 0.1457, 0.2179, 0.3756", \
-            "0.154, 0.1684, 0.2029, 0.2758, 0.4341", \
-            "0.2606, 0.28, 0.3242, 0.4018, 0.5602", \
-            "0.3434, 0.3659, 0.4193, 0.5058, 0.6673" \
+            "0.07841, 0.09125, 0.1238, 0.196, 0.3537", \
+            "0.1032, 0.116, 0.1486, 0.221, 0.3788", \
+            "0.1579, 0.1724, 0.2071, 0.2802, 0.4384", \
+            "0.2718, 0.2911, 0.3354, 0.413, 0.5715", \
+            "0.3645, 0.3868, 0.4401, 0.5265, 0.688" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0204, 0.03035, 0.06558, 0.1648, 0.3945", \
-            "0.02054, 0.03059, 0.0658, 0.1649, 0.3945", \
-            "0.02718, 0.03697, 0.07007, 0.1666, 0.3951", \
-            "0.04793, 0.05908, 0.09003, 0.1765, 0.3987", \
-            "0.06762, 0.07974, 0.1135, 0.1935, 0.4081" \
+            "0.02107, 0.03108, 0.06623, 0.1653, 0.3949", \
+            "0.02116, 0.03121, 0.06647, 0.1655, 0.395", \
+            "0.02782, 0.0377, 0.07066, 0.167, 0.3954", \
+            "0.04885, 0.05983, 0.09071, 0.1771, 0.3992", \
+            "0.06892, 0.08064, 0.1142, 0.1942, 0.4085" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09888, 0.1127, 0.1451, 0.2095, 0.3429", \
-            "0.1202, 0.1337, 0.1663, 0.231, 0.3647", \
-            "0.1705, 0.1853, 0.22, 0.286, 0.4201", \
-            "0.2761, 0.2947, 0.3374, 0.4099, 0.5458", \
-            "0.358, 0.3793, 0.4297, 0.5108, 0.652" \
+            "0.09495, 0.1085, 0.1404, 0.2044, 0.3376", \
+            "0.1162, 0.1296, 0.1616, 0.2258, 0.3593", \
+            "0.165, 0.1797, 0.2138, 0.2794, 0.4133", \
+            "0.2632, 0.2816, 0.324, 0.3958, 0.5315", \
+            "0.3351, 0.3562, 0.4063, 0.4869, 0.6276" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02439, 0.03367, 0.0626, 0.1391, 0.3187", \
-            "0.02443, 0.03377, 0.06274, 0.1393, 0.3189", \
-            "0.03031, 0.03946, 0.0674, 0.1418, 0.3197", \
-            "0.04974, 0.05937, 0.08667, 0.1551, 0.3264", \
-            "0.06866, 0.0789, 0.108, 0.1735, 0.3386" \
+            "0.02371, 0.03288, 0.06173, 0.1384, 0.3184", \
+            "0.02376, 0.033, 0.06195, 0.1387, 0.3188", \
+            "0.02993, 0.03893, 0.06667, 0.1412, 0.3191", \
+            "0.0499, 0.05937, 0.08617, 0.1545, 0.3261", \
+            "0.06931, 0.07929, 0.108, 0.173, 0.3383" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0622, 0.07491, 0.1072, 0.1792, 0.3368", \
-            "0.09003, 0.1026, 0.1348, 0.2069, 0.3642", \
-            "0.1417, 0.1576, 0.1932, 0.2663, 0.4243", \
-            "0.2356, 0.2572, 0.3066, 0.3861, 0.5437", \
-            "0.3036, 0.3281, 0.3887, 0.4819, 0.6435" \
+            "0.06396, 0.07688, 0.1095, 0.1817, 0.3393", \
+            "0.09187, 0.1046, 0.1371, 0.2094, 0.3668", \
+            "0.1458, 0.1617, 0.1976, 0.2707, 0.4288", \
+            "0.2481, 0.2696, 0.3191, 0.3986, 0.556", \
+            "0.3273, 0.3517, 0.4121, 0.5052, 0.6667" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02018, 0.03016, 0.06547, 0.1648, 0.3944", \
-            "0.02107, 0.03074, 0.06578, 0.165, 0.3948", \
-            "0.03324, 0.04253, 0.07277, 0.1674, 0.395", \
-            "0.0611, 0.07272, 0.1026, 0.1816, 0.4", \
-            "0.08632, 0.09921, 0.135, 0.2075, 0.413" \
+            "0.0209, 0.03089, 0.06614, 0.1653, 0.3949", \
+            "0.02157, 0.03142, 0.06649, 0.1655, 0.3952", \
+            "0.03407, 0.04327, 0.07352, 0.1678, 0.3954", \
+            "0.06275, 0.07397, 0.1035, 0.1822, 0.4004", \
+            "0.08874, 0.1011, 0.1362, 0.2081, 0.4137" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0764, 0.09007, 0.1225, 0.1868, 0.3198", \
-            "0.1026, 0.116, 0.1482, 0.2125, 0.3458", \
-            "0.1561, 0.1719, 0.2075, 0.2739, 0.4078", \
-            "0.2564, 0.2773, 0.3246, 0.3986, 0.5338", \
-            "0.3359, 0.3598, 0.4169, 0.5038, 0.645" \
+            "0.07384, 0.08726, 0.1192, 0.183, 0.3156", \
+            "0.09992, 0.113, 0.1447, 0.2087, 0.3417", \
+            "0.1515, 0.167, 0.2021, 0.268, 0.4018", \
+            "0.2443, 0.2649, 0.3116, 0.3849, 0.5196", \
+            "0.3136, 0.3372, 0.3938, 0.4797, 0.6203" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02377, 0.03306, 0.06223, 0.1389, 0.3187", \
-            "0.02351, 0.03299, 0.06227, 0.139, 0.3188", \
-            "0.0353, 0.0439, 0.07007, 0.1431, 0.3199", \
-            "0.06205, 0.07233, 0.09828, 0.1603, 0.3279", \
-            "0.08667, 0.09832, 0.1283, 0.1866, 0.3436" \
+            "0.02322, 0.03236, 0.0614, 0.1383, 0.3184", \
+            "0.0231, 0.0324, 0.06143, 0.1384, 0.3184", \
+            "0.03538, 0.04366, 0.06948, 0.1424, 0.3199", \
+            "0.06299, 0.07274, 0.09791, 0.1594, 0.3272", \
+            "0.08795, 0.09917, 0.1283, 0.1862, 0.3431" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09376, 0.1065, 0.1388, 0.2109, 0.3688", \
-            "0.1217, 0.1344, 0.1668, 0.2394, 0.3973", \
-            "0.1627, 0.1754, 0.2076, 0.2796, 0.4388", \
-            "0.2367, 0.25, 0.2829, 0.3555, 0.5143", \
-            "0.289, 0.3034, 0.3376, 0.4111, 0.5704" \
+            "0.09302, 0.106, 0.1385, 0.2108, 0.3684", \
+            "0.1201, 0.133, 0.1657, 0.2384, 0.3961", \
+            "0.1581, 0.171, 0.2035, 0.2757, 0.4348", \
+            "0.2233, 0.2367, 0.2698, 0.3427, 0.5014", \
+            "0.2653, 0.2798, 0.3141, 0.3877, 0.5471" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02067, 0.03065, 0.06584, 0.1649, 0.3945", \
-            "0.0207, 0.03073, 0.06601, 0.1651, 0.3947", \
-            "0.02064, 0.03065, 0.06572, 0.1647, 0.3949", \
-            "0.02337, 0.03309, 0.06721, 0.1656, 0.3947", \
-            "0.02751, 0.03714, 0.06996, 0.1675, 0.3959" \
+            "0.0213, 0.03135, 0.06645, 0.1654, 0.3949", \
+            "0.02128, 0.03141, 0.06659, 0.1655, 0.3951", \
+            "0.02115, 0.0312, 0.06636, 0.1653, 0.3953", \
+            "0.02365, 0.03346, 0.06765, 0.1661, 0.395", \
+            "0.02773, 0.0374, 0.07025, 0.168, 0.396" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1114, 0.125, 0.1575, 0.2219, 0.3549", \
-            "0.1366, 0.1502, 0.1828, 0.2476, 0.3802", \
-            "0.1756, 0.1891, 0.2213, 0.2856, 0.4198", \
-            "0.2538, 0.2674, 0.3002, 0.365, 0.4993", \
-            "0.3144, 0.3287, 0.3624, 0.4283, 0.5645" \
+            "0.1071, 0.1204, 0.1523, 0.2163, 0.3492", \
+            "0.1325, 0.1459, 0.1779, 0.2422, 0.3747", \
+            "0.1723, 0.1855, 0.2172, 0.281, 0.4151", \
+            "0.255, 0.2684, 0.3006, 0.3651, 0.4993", \
+            "0.3227, 0.3368, 0.3701, 0.4356, 0.5716" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02439, 0.03367, 0.06262, 0.1391, 0.3188", \
-            "0.02441, 0.03373, 0.0627, 0.1392, 0.3192", \
-            "0.02391, 0.03327, 0.06225, 0.1388, 0.3191", \
-            "0.02554, 0.03476, 0.0635, 0.1398, 0.3189", \
-            "0.02918, 0.03813, 0.06599, 0.1422, 0.3225" \
+            "0.02371, 0.03288, 0.06176, 0.1384, 0.3184", \
+            "0.02372, 0.03293, 0.06192, 0.1387, 0.3187", \
+            "0.02332, 0.03253, 0.06132, 0.1382, 0.3185", \
+            "0.02503, 0.03416, 0.06268, 0.1392, 0.3187", \
+            "0.02878, 0.0376, 0.06525, 0.1415, 0.3223" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09376, 0.1065, 0.1388, 0.2109, 0.3688", \
-            "0.1217, 0.1344, 0.1668, 0.2394, 0.3973", \
-            "0.1627, 0.1754, 0.2076, 0.2796, 0.4388", \
-            "0.2367, 0.2572, 0.3066, 0.3861, 0.5437", \
-            "0.3036, 0.3281, 0.3887, 0.4819, 0.6435" \
+            "0.09302, 0.106, 0.1385, 0.2108, 0.3684", \
+            "0.1201, 0.133, 0.1657, 0.2384, 0.3961", \
+            "0.1581, 0.171, 0.2035, 0.2757, 0.4348", \
+            "0.2481, 0.2696, 0.3191, 0.3986, 0.556", \
+            "0.3273, 0.3517, 0.4121, 0.5052, 0.6667" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02067, 0.03065, 0.06584, 0.1649, 0.3945", \
-            "0.02107, 0.03074, 0.06601, 0.1651, 0.3948", \
-            "0.03324, 0.04253, 0.07277, 0.1674, 0.395", \
-            "0.0611, 0.07272, 0.1026, 0.1816, 0.4", \
-            "0.08632, 0.09921, 0.135, 0.2075, 0.413" \
+            "0.0213, 0.03135, 0.06645, 0.1654, 0.3949", \
+            "0.02157, 0.03142, 0.06659, 0.1655, 0.3952", \
+            "0.03407, 0.04327, 0.07352, 0.1678, 0.3954", \
+            "0.06275, 0.07397, 0.1035, 0.1822, 0.4004", \
+            "0.08874, 0.1011, 0.1362, 0.2081, 0.4137" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1114, 0.125, 0.1575, 0.2219, 0.3549", \
-            "0.1366, 0.1502, 0.1828, 0.2476, 0.3802", \
-            "0.1756, 0.1891, 0.2213, 0.2856, 0.4198", \
-            "0.2564, 0.2773, 0.3246, 0.3986, 0.5338", \
-            "0.3359, 0.3598, 0.4169, 0.5038, 0.645" \
+            "0.1071, 0.1204, 0.1523, 0.2163, 0.3492", \
+            "0.1325, 0.1459, 0.1779, 0.2422, 0.3747", \
+            "0.1723, 0.1855, 0.2172, 0.281, 0.4151", \
+            "0.255, 0.2684, 0.3116, 0.3849, 0.5196", \
+            "0.3227, 0.3372, 0.3938, 0.4797, 0.6203" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02439, 0.03367, 0.06262, 0.1391, 0.3188", \
-            "0.02441, 0.03373, 0.0627, 0.1392, 0.3192", \
-            "0.0353, 0.0439, 0.07007, 0.1431, 0.3199", \
-            "0.06205, 0.07233, 0.09828, 0.1603, 0.3279", \
-            "0.08667, 0.09832, 0.1283, 0.1866, 0.3436" \
+            "0.02371, 0.03288, 0.06176, 0.1384, 0.3184", \
+            "0.02372, 0.03293, 0.06192, 0.1387, 0.3187", \
+            "0.03538, 0.04366, 0.06948, 0.1424, 0.3199", \
+            "0.06299, 0.07274, 0.09791, 0.1594, 0.3272", \
+            "0.08795, 0.09917, 0.1283, 0.1862, 0.3431" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01408, 0.01416, 0.01466, 0.01505, 0.01536", \
-            "0.014, 0.01398, 0.01446, 0.01478, 0.01485", \
-            "0.01531, 0.01486, 0.01483, 0.01517, 0.01557", \
-            "0.02457, 0.02287, 0.0216, 0.02119, 0.02126", \
-            "0.03784, 0.03516, 0.03254, 0.03133, 0.03096" \
+            "0.01366, 0.01371, 0.01421, 0.0146, 0.0149", \
+            "0.01357, 0.01351, 0.01387, 0.01432, 0.0144", \
+            "0.0149, 0.01441, 0.01436, 0.0147, 0.01512", \
+            "0.02413, 0.02235, 0.02104, 0.02063, 0.02069", \
+            "0.03725, 0.03449, 0.03178, 0.03057, 0.0302" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02026, 0.0201, 0.02055, 0.02061, 0.0211", \
-            "0.02011, 0.01984, 0.02026, 0.0208, 0.02098", \
-            "0.02168, 0.0209, 0.02086, 0.02128, 0.0217", \
-            "0.03116, 0.02921, 0.02777, 0.02752, 0.02769", \
-            "0.04432, 0.04151, 0.03858, 0.03755, 0.03738" \
+            "0.02001, 0.01987, 0.02038, 0.02082, 0.021", \
+            "0.01985, 0.01964, 0.02009, 0.02062, 0.02103", \
+            "0.02142, 0.02071, 0.02066, 0.02109, 0.02148", \
+            "0.03085, 0.02887, 0.02742, 0.02718, 0.02737", \
+            "0.04388, 0.04103, 0.03805, 0.03702, 0.03687" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01144, 0.01154, 0.01204, 0.01245, 0.01271", \
-            "0.01132, 0.0113, 0.01164, 0.0121, 0.01215", \
-            "0.0126, 0.01215, 0.01212, 0.01246, 0.0128", \
-            "0.02186, 0.02016, 0.01888, 0.01848, 0.01854", \
-            "0.03513, 0.03245, 0.02982, 0.02862, 0.02825" \
+            "0.01128, 0.01134, 0.01184, 0.01227, 0.01255", \
+            "0.01115, 0.0111, 0.01141, 0.01193, 0.01199", \
+            "0.01248, 0.01199, 0.01194, 0.01228, 0.01265", \
+            "0.02172, 0.01994, 0.01862, 0.01821, 0.01827", \
+            "0.03485, 0.03208, 0.02938, 0.02816, 0.02778" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02293, 0.02281, 0.02315, 0.02369, 0.02377", \
-            "0.02274, 0.02249, 0.0229, 0.02342, 0.02338", \
-            "0.02425, 0.02352, 0.02346, 0.02388, 0.02429", \
-            "0.03372, 0.03176, 0.03033, 0.0301, 0.03029", \
-            "0.04686, 0.04405, 0.04111, 0.04012, 0.03996" \
+            "0.02236, 0.02225, 0.02265, 0.02315, 0.02344", \
+            "0.02217, 0.02195, 0.02241, 0.02294, 0.02317", \
+            "0.0237, 0.02298, 0.02295, 0.0234, 0.0238", \
+            "0.03311, 0.03112, 0.02969, 0.02947, 0.02968", \
+            "0.04612, 0.04328, 0.04033, 0.0393, 0.03916" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01033, 0.01055, 0.01118, 0.01149, 0.01191", \
-            "0.01026, 0.01023, 0.01064, 0.01118, 0.0113", \
-            "0.01425, 0.0135, 0.01329, 0.01356, 0.01406", \
-            "0.03434, 0.032, 0.03008, 0.02946, 0.02945", \
-            "0.06196, 0.05865, 0.05482, 0.05317, 0.05259" \
+            "0.01017, 0.01035, 0.01099, 0.01131, 0.01174", \
+            "0.01016, 0.01008, 0.0105, 0.01106, 0.01119", \
+            "0.01422, 0.01341, 0.01316, 0.01343, 0.01396", \
+            "0.03416, 0.03172, 0.0297, 0.02906, 0.02904", \
+            "0.06142, 0.05802, 0.05404, 0.05234, 0.05175" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0258, 0.02568, 0.02629, 0.02638, 0.02666", \
-            "0.0257, 0.02551, 0.02597, 0.02663, 0.02644", \
-            "0.03017, 0.02914, 0.02891, 0.02929, 0.02984", \
-            "0.05049, 0.04799, 0.04581, 0.04535, 0.04542", \
-            "0.07797, 0.07473, 0.07052, 0.06899, 0.06862" \
+            "0.02488, 0.0248, 0.02546, 0.02578, 0.02578", \
+            "0.02486, 0.02473, 0.02521, 0.02587, 0.02591", \
+            "0.02935, 0.02827, 0.02809, 0.02846, 0.02904", \
+            "0.04948, 0.04692, 0.0447, 0.04425, 0.04436", \
+            "0.07661, 0.07332, 0.06898, 0.06745, 0.06709" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02727, 0.0273, 0.02767, 0.02812, 0.03141", \
-            "0.02752, 0.02749, 0.02797, 0.02842, 0.02754", \
-            "0.02933, 0.02932, 0.02974, 0.03021, 0.03059", \
-            "0.03835, 0.03818, 0.03845, 0.03893, 0.03934", \
-            "0.05109, 0.05066, 0.05065, 0.05103, 0.05149" \
+            "0.02608, 0.02604, 0.02638, 0.02682, 0.02767", \
+            "0.02634, 0.0263, 0.02685, 0.02719, 0.02666", \
+            "0.02813, 0.02808, 0.02855, 0.02907, 0.02929", \
+            "0.03704, 0.03684, 0.03709, 0.03759, 0.03805", \
+            "0.04953, 0.04903, 0.04904, 0.04945, 0.04991" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01822, 0.01816, 0.01854, 0.01898, 0.0193", \
-            "0.01801, 0.01779, 0.0182, 0.01874, 0.01857", \
-            "0.01927, 0.01907, 0.01953, 0.02007, 0.02057", \
-            "0.02828, 0.0279, 0.02813, 0.02865, 0.02906", \
-            "0.04229, 0.04163, 0.04165, 0.04209, 0.04248" \
+            "0.0177, 0.01765, 0.01806, 0.0185, 0.01881", \
+            "0.01755, 0.0174, 0.01786, 0.01834, 0.01812", \
+            "0.01887, 0.01871, 0.0192, 0.01972, 0.02018", \
+            "0.02778, 0.02742, 0.02768, 0.0282, 0.0286", \
+            "0.04156, 0.04094, 0.04096, 0.04141, 0.04187" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0188, 0.01893, 0.01943, 0.0198, 0.02166", \
-            "0.01889, 0.01886, 0.0193, 0.0198, 0.01942", \
-            "0.02179, 0.02141, 0.02151, 0.02188, 0.02233", \
-            "0.03634, 0.03509, 0.03426, 0.0342, 0.0344", \
-            "0.05653, 0.05465, 0.05273, 0.0521, 0.05204" \
+            "0.01813, 0.01819, 0.01868, 0.01907, 0.01971", \
+            "0.01825, 0.01819, 0.01867, 0.01913, 0.01892", \
+            "0.02117, 0.02075, 0.02085, 0.02125, 0.02163", \
+            "0.0356, 0.03428, 0.0334, 0.03332, 0.03354", \
+            "0.05548, 0.05353, 0.05154, 0.0509, 0.05083" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02201, 0.02192, 0.02241, 0.02268, 0.02298", \
-            "0.02186, 0.02165, 0.02209, 0.02269, 0.02251", \
-            "0.02472, 0.0241, 0.02422, 0.02468, 0.0252", \
-            "0.03939, 0.03794, 0.03697, 0.037, 0.03724", \
-            "0.06013, 0.05818, 0.05608, 0.05554, 0.05555" \
+            "0.02129, 0.02123, 0.02176, 0.02214, 0.02229", \
+            "0.02121, 0.02106, 0.02154, 0.0221, 0.02201", \
+            "0.02411, 0.02349, 0.02364, 0.02409, 0.02461", \
+            "0.03863, 0.03717, 0.03619, 0.03622, 0.03648", \
+            "0.05908, 0.05713, 0.05497, 0.05443, 0.05448" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003545;
-      rise_capacitance : 0.003577;
-      rise_capacitance_range (0.003238, 0.003912);
-      fall_capacitance : 0.003512;
-      fall_capacitance_range (0.00317, 0.003853);
+      capacitance : 0.003219;
+      rise_capacitance : 0.003249;
+      rise_capacitance_range (0.002918, 0.003577);
+      fall_capacitance : 0.003188;
+      fall_capacitance_range (0.002854, 0.003522);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002229");
+          values ("-0.002244");
         }
         fall_power (scalar) {
-          values ("0.002258");
+          values ("0.002272");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003419;
-      rise_capacitance : 0.003452;
-      rise_capacitance_range (0.003065, 0.003835);
-      fall_capacitance : 0.003387;
-      fall_capacitance_range (0.002997, 0.003776);
+      capacitance : 0.003191;
+      rise_capacitance : 0.003222;
+      rise_capacitance_range (0.002834, 0.003605);
+      fall_capacitance : 0.00316;
+      fall_capacitance_range (0.00277, 0.00355);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002898");
+          values ("-0.00269");
         }
         fall_power (scalar) {
-          values ("0.002917");
+          values ("0.002709");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00728;
-      rise_capacitance : 0.007246;
-      rise_capacitance_range (0.005781, 0.008702);
-      fall_capacitance : 0.007315;
-      fall_capacitance_range (0.00596, 0.008703);
+      capacitance : 0.006622;
+      rise_capacitance : 0.006589;
+      rise_capacitance_range (0.005213, 0.007957);
+      fall_capacitance : 0.006655;
+      fall_capacitance_range (0.005388, 0.007957);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001276");
+          values ("-0.001221");
         }
         fall_power (scalar) {
-          values ("0.01122");
+          values ("0.01049");
         }
       }
     }

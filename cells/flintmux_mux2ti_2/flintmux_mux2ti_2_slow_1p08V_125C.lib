@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 18.144;
-    cell_leakage_power : 1320;
+    area : 16.3296;
+    cell_leakage_power : 1322;
     leakage_power () {
-      value : 1194;
+      value : 1175;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1456;
+      value : 1454;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1266;
+      value : 1241;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1502;
+      value : 1530;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1243;
+      value : 1254;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1528;
+      value : 1520;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1057;
+      value : 1064;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1315;
+      value : 1339;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1777, 0.2072, 0.2833, 0.4592, 0.8488", \
-            "0.2087, 0.2383, 0.3146, 0.4908, 0.8801", \
-            "0.296, 0.3256, 0.4018, 0.5782, 0.9677", \
-            "0.5317, 0.5711, 0.6577, 0.8365, 1.226", \
-            "0.7218, 0.7716, 0.8743, 1.059, 1.447" \
+            "0.1826, 0.2126, 0.2893, 0.4654, 0.8551", \
+            "0.2136, 0.2437, 0.3206, 0.497, 0.8865", \
+            "0.3016, 0.3317, 0.4085, 0.5851, 0.9747", \
+            "0.544, 0.5835, 0.6705, 0.8494, 1.239", \
+            "0.7433, 0.7931, 0.8958, 1.08, 1.469" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0471, 0.06996, 0.1548, 0.396, 0.9508", \
-            "0.04727, 0.07001, 0.155, 0.3964, 0.9509", \
-            "0.04858, 0.07096, 0.1554, 0.3962, 0.9508", \
-            "0.07776, 0.09896, 0.1733, 0.4023, 0.9522", \
-            "0.1104, 0.1343, 0.2022, 0.4152, 0.9568" \
+            "0.04851, 0.07141, 0.156, 0.3971, 0.9518", \
+            "0.04863, 0.07159, 0.1563, 0.3972, 0.9518", \
+            "0.04973, 0.07237, 0.1567, 0.3973, 0.9517", \
+            "0.07932, 0.1004, 0.1748, 0.4033, 0.9533", \
+            "0.1125, 0.1361, 0.2037, 0.4163, 0.9579" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2236, 0.2605, 0.3382, 0.4963, 0.8299", \
-            "0.257, 0.2901, 0.3685, 0.5271, 0.8607", \
-            "0.3374, 0.3704, 0.4487, 0.6078, 0.9414", \
-            "0.5626, 0.6031, 0.6915, 0.8562, 1.191", \
-            "0.7419, 0.7908, 0.8931, 1.066, 1.402" \
+            "0.2123, 0.2492, 0.3253, 0.4824, 0.8157", \
+            "0.2466, 0.2789, 0.3558, 0.5133, 0.8465", \
+            "0.3268, 0.359, 0.4358, 0.5938, 0.9272", \
+            "0.5448, 0.5847, 0.6718, 0.8352, 1.17", \
+            "0.7142, 0.7624, 0.8635, 1.035, 1.37" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05807, 0.07963, 0.1489, 0.3351, 0.7721", \
-            "0.05812, 0.0797, 0.1491, 0.3355, 0.7723", \
-            "0.05851, 0.08009, 0.1494, 0.3356, 0.7723", \
-            "0.08551, 0.1063, 0.1701, 0.3465, 0.7756", \
-            "0.1172, 0.1394, 0.2, 0.365, 0.7841" \
+            "0.05618, 0.07745, 0.1467, 0.3336, 0.7716", \
+            "0.05623, 0.07757, 0.147, 0.3339, 0.7715", \
+            "0.05679, 0.07808, 0.1473, 0.3338, 0.7715", \
+            "0.08481, 0.1051, 0.1682, 0.3451, 0.7751", \
+            "0.1172, 0.1388, 0.1985, 0.3634, 0.7831" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1738, 0.2031, 0.2789, 0.4546, 0.8442", \
-            "0.2059, 0.2352, 0.3111, 0.4871, 0.8764", \
-            "0.2949, 0.3243, 0.4001, 0.5764, 0.9659", \
-            "0.532, 0.5713, 0.6577, 0.8365, 1.226", \
-            "0.7222, 0.772, 0.8747, 1.059, 1.447" \
+            "0.1791, 0.2088, 0.2852, 0.4614, 0.8511", \
+            "0.2111, 0.2409, 0.3174, 0.4938, 0.8832", \
+            "0.3006, 0.3304, 0.4069, 0.5834, 0.973", \
+            "0.5441, 0.5836, 0.6704, 0.8494, 1.239", \
+            "0.7436, 0.7934, 0.8961, 1.08, 1.469" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04628, 0.06919, 0.1543, 0.3959, 0.9508", \
-            "0.04645, 0.06923, 0.1546, 0.3963, 0.9509", \
-            "0.04799, 0.07031, 0.155, 0.3961, 0.9508", \
-            "0.07765, 0.09883, 0.173, 0.4024, 0.9524", \
-            "0.1104, 0.1343, 0.202, 0.4152, 0.957" \
+            "0.04782, 0.07074, 0.1556, 0.3969, 0.9518", \
+            "0.04798, 0.07085, 0.156, 0.3972, 0.9518", \
+            "0.0492, 0.07174, 0.1563, 0.3972, 0.9517", \
+            "0.0792, 0.1003, 0.1746, 0.4034, 0.9535", \
+            "0.1126, 0.1361, 0.2036, 0.4163, 0.9582" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2298, 0.2665, 0.3442, 0.5024, 0.8359", \
-            "0.2616, 0.2949, 0.3734, 0.5321, 0.8656", \
-            "0.3408, 0.3739, 0.4523, 0.6114, 0.9451", \
-            "0.5646, 0.6051, 0.6937, 0.8585, 1.193", \
-            "0.7436, 0.7924, 0.8947, 1.068, 1.404" \
+            "0.2182, 0.2547, 0.331, 0.4882, 0.8215", \
+            "0.2509, 0.2833, 0.3604, 0.518, 0.8513", \
+            "0.3299, 0.3622, 0.4391, 0.5972, 0.9306", \
+            "0.5465, 0.5864, 0.6736, 0.8373, 1.172", \
+            "0.7156, 0.7638, 0.8648, 1.037, 1.372" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05826, 0.07984, 0.1491, 0.3352, 0.7721", \
-            "0.05831, 0.07992, 0.1494, 0.3357, 0.7723", \
-            "0.05867, 0.08034, 0.1498, 0.3357, 0.7723", \
-            "0.0855, 0.1063, 0.1703, 0.347, 0.776", \
-            "0.1171, 0.1394, 0.2, 0.3652, 0.7847" \
+            "0.05638, 0.07768, 0.1469, 0.3337, 0.7715", \
+            "0.05643, 0.07776, 0.1473, 0.3338, 0.7715", \
+            "0.057, 0.07824, 0.1475, 0.334, 0.7716", \
+            "0.08478, 0.1051, 0.1684, 0.3455, 0.7754", \
+            "0.1172, 0.1388, 0.1986, 0.3636, 0.7836" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1435, 0.1729, 0.2488, 0.4246, 0.8138", \
-            "0.1732, 0.2026, 0.2784, 0.4544, 0.8438", \
-            "0.2638, 0.2942, 0.3702, 0.5465, 0.936", \
-            "0.4655, 0.5119, 0.6051, 0.7836, 1.173", \
-            "0.6146, 0.6733, 0.7907, 0.9774, 1.364" \
+            "0.1474, 0.1773, 0.2539, 0.43, 0.8193", \
+            "0.177, 0.2069, 0.2834, 0.4597, 0.8491", \
+            "0.2687, 0.2994, 0.3759, 0.5524, 0.942", \
+            "0.4788, 0.5254, 0.6188, 0.7974, 1.186", \
+            "0.6386, 0.6972, 0.8144, 1.001, 1.388" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04591, 0.06878, 0.1541, 0.3959, 0.9506", \
-            "0.04597, 0.06893, 0.1544, 0.3962, 0.9508", \
-            "0.05294, 0.07322, 0.1556, 0.3962, 0.9508", \
-            "0.1008, 0.1216, 0.1855, 0.4061, 0.9537", \
-            "0.1427, 0.1693, 0.2305, 0.4245, 0.9594" \
+            "0.04747, 0.07032, 0.1555, 0.3969, 0.9516", \
+            "0.04751, 0.0705, 0.1558, 0.3972, 0.9518", \
+            "0.05396, 0.07429, 0.1568, 0.397, 0.9516", \
+            "0.103, 0.1234, 0.1871, 0.4072, 0.9545", \
+            "0.1464, 0.1722, 0.2327, 0.426, 0.9606" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1825, 0.2162, 0.2936, 0.4511, 0.7841", \
-            "0.2113, 0.244, 0.3212, 0.4783, 0.8109", \
-            "0.3011, 0.3337, 0.411, 0.569, 0.9017", \
-            "0.5125, 0.558, 0.6509, 0.8155, 1.15", \
-            "0.6665, 0.7224, 0.8353, 1.01, 1.344" \
+            "0.1743, 0.2074, 0.2834, 0.4399, 0.7726", \
+            "0.2037, 0.2356, 0.3114, 0.4675, 0.7999", \
+            "0.2928, 0.3247, 0.4007, 0.5576, 0.8901", \
+            "0.4962, 0.5409, 0.6321, 0.7951, 1.129", \
+            "0.641, 0.6961, 0.8071, 0.98, 1.313" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05645, 0.07807, 0.1477, 0.3345, 0.7721", \
-            "0.05645, 0.07806, 0.1478, 0.3345, 0.7715", \
-            "0.05933, 0.07978, 0.1486, 0.3345, 0.7714", \
-            "0.1067, 0.1261, 0.1818, 0.3515, 0.7775", \
-            "0.1483, 0.1719, 0.2254, 0.3751, 0.7878" \
+            "0.05473, 0.07605, 0.1457, 0.3331, 0.7713", \
+            "0.05471, 0.07597, 0.1458, 0.3331, 0.771", \
+            "0.05842, 0.07824, 0.1466, 0.3331, 0.7706", \
+            "0.1065, 0.1252, 0.1797, 0.3498, 0.7767", \
+            "0.1491, 0.1717, 0.2236, 0.3728, 0.7864" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2181, 0.2479, 0.3237, 0.4995, 0.89", \
-            "0.2543, 0.2839, 0.36, 0.5356, 0.9251", \
-            "0.3412, 0.3709, 0.4472, 0.6242, 1.014", \
-            "0.5112, 0.5411, 0.6175, 0.7938, 1.183", \
-            "0.6372, 0.6684, 0.7457, 0.9224, 1.311" \
+            "0.1956, 0.2455, 0.3219, 0.4981, 0.8887", \
+            "0.2519, 0.282, 0.3586, 0.5342, 0.9237", \
+            "0.3353, 0.3654, 0.4423, 0.6194, 1.009", \
+            "0.4935, 0.5238, 0.6006, 0.7774, 1.166", \
+            "0.6076, 0.639, 0.7167, 0.8936, 1.283" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04713, 0.07001, 0.1548, 0.396, 0.9507", \
-            "0.04721, 0.07018, 0.155, 0.3962, 0.9509", \
-            "0.04742, 0.07018, 0.1551, 0.3964, 0.9508", \
-            "0.04898, 0.07148, 0.1554, 0.3956, 0.9503", \
-            "0.05362, 0.07512, 0.1574, 0.3965, 0.9498" \
+            "0.04856, 0.07144, 0.1561, 0.3971, 0.9516", \
+            "0.04856, 0.07157, 0.1564, 0.3971, 0.9518", \
+            "0.04872, 0.07159, 0.1563, 0.3974, 0.9517", \
+            "0.05001, 0.0726, 0.1565, 0.3964, 0.9513", \
+            "0.05411, 0.07588, 0.1583, 0.3975, 0.9508" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2633, 0.2963, 0.3743, 0.5325, 0.867", \
-            "0.2984, 0.3316, 0.4095, 0.5665, 0.8996", \
-            "0.376, 0.4092, 0.4875, 0.6465, 0.9797", \
-            "0.5416, 0.5746, 0.6526, 0.8108, 1.143", \
-            "0.6749, 0.7083, 0.7869, 0.9457, 1.278" \
+            "0.2515, 0.2837, 0.3602, 0.5173, 0.8514", \
+            "0.2868, 0.3191, 0.3956, 0.5514, 0.8842", \
+            "0.3653, 0.3976, 0.4744, 0.6324, 0.9652", \
+            "0.5339, 0.5661, 0.6426, 0.7998, 1.131", \
+            "0.6722, 0.7049, 0.7821, 0.9399, 1.272" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05825, 0.07985, 0.1491, 0.3352, 0.7723", \
-            "0.05834, 0.07996, 0.1495, 0.3357, 0.7722", \
-            "0.05832, 0.07991, 0.1494, 0.3355, 0.7723", \
-            "0.05829, 0.07988, 0.1491, 0.3341, 0.7712", \
-            "0.06068, 0.08194, 0.1506, 0.3353, 0.7706" \
+            "0.05639, 0.07772, 0.1469, 0.3337, 0.7716", \
+            "0.05647, 0.07784, 0.147, 0.3339, 0.7716", \
+            "0.05643, 0.0777, 0.1471, 0.334, 0.7716", \
+            "0.05661, 0.0779, 0.147, 0.3326, 0.7706", \
+            "0.05921, 0.08013, 0.1486, 0.3342, 0.7703" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2181, 0.2479, 0.3237, 0.4995, 0.89", \
-            "0.2543, 0.2839, 0.36, 0.5356, 0.9251", \
-            "0.3412, 0.3709, 0.4472, 0.6242, 1.014", \
-            "0.5112, 0.5411, 0.6175, 0.7938, 1.183", \
-            "0.6372, 0.6733, 0.7907, 0.9774, 1.364" \
+            "0.1956, 0.2455, 0.3219, 0.4981, 0.8887", \
+            "0.2519, 0.282, 0.3586, 0.5342, 0.9237", \
+            "0.3353, 0.3654, 0.4423, 0.6194, 1.009", \
+            "0.4935, 0.5254, 0.6188, 0.7974, 1.186", \
+            "0.6386, 0.6972, 0.8144, 1.001, 1.388" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04713, 0.07001, 0.1548, 0.396, 0.9507", \
-            "0.04721, 0.07018, 0.155, 0.3962, 0.9509", \
-            "0.05294, 0.07322, 0.1556, 0.3964, 0.9508", \
-            "0.1008, 0.1216, 0.1855, 0.4061, 0.9537", \
-            "0.1427, 0.1693, 0.2305, 0.4245, 0.9594" \
+            "0.04856, 0.07144, 0.1561, 0.3971, 0.9516", \
+            "0.04856, 0.07157, 0.1564, 0.3972, 0.9518", \
+            "0.05396, 0.07429, 0.1568, 0.3974, 0.9517", \
+            "0.103, 0.1234, 0.1871, 0.4072, 0.9545", \
+            "0.1464, 0.1722, 0.2327, 0.426, 0.9606" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2633, 0.2963, 0.3743, 0.5325, 0.867", \
-            "0.2984, 0.3316, 0.4095, 0.5665, 0.8996", \
-            "0.376, 0.4092, 0.4875, 0.6465, 0.9797", \
-            "0.5416, 0.5746, 0.6526, 0.8155, 1.15", \
-            "0.6749, 0.7224, 0.8353, 1.01, 1.344" \
+            "0.2515, 0.2837, 0.3602, 0.5173, 0.8514", \
+            "0.2868, 0.3191, 0.3956, 0.5514, 0.8842", \
+            "0.3653, 0.3976, 0.4744, 0.6324, 0.9652", \
+            "0.5339, 0.5661, 0.6426, 0.7998, 1.131", \
+            "0.6722, 0.7049, 0.8071, 0.98, 1.313" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05825, 0.07985, 0.1491, 0.3352, 0.7723", \
-            "0.05834, 0.07996, 0.1495, 0.3357, 0.7722", \
-            "0.05933, 0.07991, 0.1494, 0.3355, 0.7723", \
-            "0.1067, 0.1261, 0.1818, 0.3515, 0.7775", \
-            "0.1483, 0.1719, 0.2254, 0.3751, 0.7878" \
+            "0.05639, 0.07772, 0.1469, 0.3337, 0.7716", \
+            "0.05647, 0.07784, 0.147, 0.3339, 0.7716", \
+            "0.05842, 0.07824, 0.1471, 0.334, 0.7716", \
+            "0.1065, 0.1252, 0.1797, 0.3498, 0.7767", \
+            "0.1491, 0.1717, 0.2236, 0.3728, 0.7864" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.007975, 0.009021, 0.009394, 0.00969, 0.009823", \
-            "0.008733, 0.008914, 0.009324, 0.009534, 0.009655", \
-            "0.008663, 0.008787, 0.009099, 0.009389, 0.009565", \
-            "0.009209, 0.009117, 0.009215, 0.009463, 0.009694", \
-            "0.01059, 0.01025, 0.01013, 0.01026, 0.01046" \
+            "0.00746, 0.00868, 0.009053, 0.009359, 0.009498", \
+            "0.008402, 0.008572, 0.008978, 0.009201, 0.009327", \
+            "0.008324, 0.008444, 0.008757, 0.009051, 0.009229", \
+            "0.008877, 0.008775, 0.008869, 0.009115, 0.009349", \
+            "0.01026, 0.009896, 0.009772, 0.009894, 0.0101" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.007929, 0.01251, 0.01291, 0.01293, 0.01262", \
-            "0.01222, 0.01239, 0.01284, 0.01313, 0.01325", \
-            "0.01221, 0.01231, 0.01267, 0.01304, 0.01321", \
-            "0.01287, 0.0127, 0.0128, 0.0131, 0.01336", \
-            "0.01434, 0.01389, 0.01372, 0.01388, 0.01412" \
+            "0.008243, 0.01238, 0.01275, 0.01284, 0.01443", \
+            "0.01204, 0.01223, 0.01269, 0.01296, 0.01307", \
+            "0.01203, 0.01214, 0.01252, 0.01287, 0.01305", \
+            "0.01268, 0.01251, 0.01262, 0.01294, 0.0132", \
+            "0.01414, 0.01368, 0.01352, 0.01369, 0.01393" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.006735, 0.007482, 0.007863, 0.008134, 0.008238", \
-            "0.007161, 0.007347, 0.007771, 0.00797, 0.008073", \
-            "0.007059, 0.007184, 0.007497, 0.007793, 0.007959", \
-            "0.007582, 0.00749, 0.007587, 0.007834, 0.008061", \
-            "0.008963, 0.008618, 0.008503, 0.008623, 0.008825" \
+            "0.006407, 0.007298, 0.007687, 0.007982, 0.008103", \
+            "0.006992, 0.007172, 0.007587, 0.007814, 0.007934", \
+            "0.00689, 0.007013, 0.00733, 0.007635, 0.007812", \
+            "0.007432, 0.007329, 0.007425, 0.007672, 0.007905", \
+            "0.008817, 0.008449, 0.008322, 0.008449, 0.008651" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008776, 0.01423, 0.01452, 0.01491, 0.0145", \
-            "0.0138, 0.014, 0.01444, 0.01472, 0.01489", \
-            "0.01377, 0.01387, 0.01425, 0.01461, 0.01479", \
-            "0.0144, 0.01424, 0.01435, 0.01466, 0.01493", \
-            "0.01588, 0.01543, 0.01527, 0.01544, 0.01569" \
+            "0.009054, 0.01388, 0.01416, 0.01449, 0.01501", \
+            "0.01342, 0.0136, 0.01407, 0.01437, 0.01448", \
+            "0.01339, 0.01349, 0.01388, 0.01425, 0.01445", \
+            "0.01402, 0.01386, 0.01398, 0.01431, 0.01458", \
+            "0.01548, 0.01503, 0.01487, 0.01505, 0.01531" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.006748, 0.007278, 0.007699, 0.007985, 0.008018", \
-            "0.006494, 0.006725, 0.007143, 0.007356, 0.007451", \
-            "0.006431, 0.006536, 0.006851, 0.007169, 0.007351", \
-            "0.008505, 0.008283, 0.008313, 0.008538, 0.008761", \
-            "0.01208, 0.0115, 0.01125, 0.01133, 0.01152" \
+            "0.006496, 0.007095, 0.007536, 0.007824, 0.007865", \
+            "0.006338, 0.006571, 0.006999, 0.00723, 0.00733", \
+            "0.006308, 0.006411, 0.006731, 0.007057, 0.007246", \
+            "0.008397, 0.008152, 0.008178, 0.008408, 0.008639", \
+            "0.01195, 0.01131, 0.01105, 0.01113, 0.01132" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01415, 0.01653, 0.01697, 0.01741, 0.0175", \
-            "0.01583, 0.01605, 0.01645, 0.01652, 0.01649", \
-            "0.01588, 0.01598, 0.01631, 0.01669, 0.01684", \
-            "0.01805, 0.01774, 0.01774, 0.01799, 0.0182", \
-            "0.02158, 0.0209, 0.02057, 0.02065, 0.02085" \
+            "0.0138, 0.0159, 0.01637, 0.01649, 0.01535", \
+            "0.01523, 0.01544, 0.01587, 0.016, 0.0161", \
+            "0.0153, 0.01538, 0.01572, 0.01609, 0.01624", \
+            "0.01744, 0.01712, 0.01712, 0.01739, 0.01762", \
+            "0.02092, 0.02023, 0.0199, 0.02, 0.02021" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01711, 0.01746, 0.01771, 0.01778, 0.0172", \
-            "0.01706, 0.01725, 0.01758, 0.01776, 0.01779", \
-            "0.01717, 0.01735, 0.0177, 0.01801, 0.01813", \
-            "0.01798, 0.01812, 0.01846, 0.01878, 0.01894", \
-            "0.01941, 0.01951, 0.0198, 0.02012, 0.02031" \
+            "0.01085, 0.01659, 0.0168, 0.01702, 0.01698", \
+            "0.01617, 0.01637, 0.01668, 0.01664, 0.01676", \
+            "0.01631, 0.01649, 0.01685, 0.01714, 0.01727", \
+            "0.01713, 0.01727, 0.01761, 0.01792, 0.01809", \
+            "0.01854, 0.01865, 0.01893, 0.01926, 0.01942" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01135, 0.01172, 0.01206, 0.01242, 0.01262", \
-            "0.01118, 0.01134, 0.01175, 0.01204, 0.01222", \
-            "0.01102, 0.01116, 0.01158, 0.01195, 0.01211", \
-            "0.01169, 0.01181, 0.01219, 0.01254, 0.01273", \
-            "0.01321, 0.01327, 0.0136, 0.01397, 0.01419" \
+            "0.005085, 0.01136, 0.01171, 0.01205, 0.01225", \
+            "0.01084, 0.01103, 0.01143, 0.01171, 0.01187", \
+            "0.01072, 0.01088, 0.01131, 0.01166, 0.01181", \
+            "0.01141, 0.01154, 0.01193, 0.01228, 0.01245", \
+            "0.0129, 0.01298, 0.01331, 0.01367, 0.01388" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01193, 0.01237, 0.01271, 0.01288, 0.01261", \
-            "0.01178, 0.01199, 0.01236, 0.01256, 0.01262", \
-            "0.0118, 0.01194, 0.01228, 0.01259, 0.01274", \
-            "0.01324, 0.0132, 0.01339, 0.01366, 0.01385", \
-            "0.01574, 0.0155, 0.01553, 0.01573, 0.01591" \
+            "0.008671, 0.01184, 0.01217, 0.01242, 0.01242", \
+            "0.01125, 0.01147, 0.01184, 0.01193, 0.01204", \
+            "0.01131, 0.01145, 0.01179, 0.0121, 0.01226", \
+            "0.01276, 0.01271, 0.0129, 0.01316, 0.01336", \
+            "0.01524, 0.01498, 0.01499, 0.01519, 0.01537" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01275, 0.01413, 0.01451, 0.01491, 0.01506", \
-            "0.01351, 0.01369, 0.0141, 0.01428, 0.01435", \
-            "0.01345, 0.01357, 0.01395, 0.01432, 0.01448", \
-            "0.01487, 0.01478, 0.01497, 0.01526, 0.01547", \
-            "0.01739, 0.01709, 0.01709, 0.01731, 0.01752" \
+            "0.009444, 0.01363, 0.01404, 0.01427, 0.0138", \
+            "0.01303, 0.01324, 0.01365, 0.01385, 0.01398", \
+            "0.01301, 0.01313, 0.01352, 0.01387, 0.01402", \
+            "0.01443, 0.01433, 0.01453, 0.01483, 0.01503", \
+            "0.01691, 0.0166, 0.01661, 0.01684, 0.01705" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003218;
-      rise_capacitance : 0.003253;
-      rise_capacitance_range (0.002936, 0.003563);
-      fall_capacitance : 0.003182;
-      fall_capacitance_range (0.002869, 0.003495);
+      capacitance : 0.002897;
+      rise_capacitance : 0.002931;
+      rise_capacitance_range (0.002621, 0.003234);
+      fall_capacitance : 0.002864;
+      fall_capacitance_range (0.002557, 0.00317);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001302");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.001335");
+          values ("0.00134");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003093;
-      rise_capacitance : 0.003128;
-      rise_capacitance_range (0.002763, 0.003487);
-      fall_capacitance : 0.003057;
-      fall_capacitance_range (0.002695, 0.003418);
+      capacitance : 0.00287;
+      rise_capacitance : 0.002903;
+      rise_capacitance_range (0.002538, 0.003262);
+      fall_capacitance : 0.002836;
+      fall_capacitance_range (0.002474, 0.003198);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001751");
+          values ("-0.001608");
         }
         fall_power (scalar) {
-          values ("0.001773");
+          values ("0.001629");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006789;
-      rise_capacitance : 0.006758;
-      rise_capacitance_range (0.00546, 0.008047);
-      fall_capacitance : 0.00682;
-      fall_capacitance_range (0.005626, 0.008047);
+      capacitance : 0.006139;
+      rise_capacitance : 0.006109;
+      rise_capacitance_range (0.004897, 0.007313);
+      fall_capacitance : 0.006169;
+      fall_capacitance_range (0.005059, 0.007313);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006928");
+          values ("-0.0006687");
         }
         fall_power (scalar) {
-          values ("0.007001");
+          values ("0.006497");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 18.144;
-    cell_leakage_power : 234;
+    area : 16.3296;
+    cell_leakage_power : 233.8;
     leakage_power () {
-      value : 258.4;
+      value : 257.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 270.7;
+      value : 271.3;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 254.3;
+      value : 251.8;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 225.7;
+      value : 228.4;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 234.4;
+      value : 233.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 266.5;
+      value : 265.8;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 185.3;
+      value : 183.6;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 176.5;
+      value : 178.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1119, 0.1307, 0.1794, 0.2917, 0.5391", \
-            "0.1398, 0.1587, 0.2074, 0.3202, 0.5691", \
-            "0.213, 0.2331, 0.283, 0.396, 0.6447", \
-            "0.374, 0.4022, 0.4629, 0.5787, 0.8269", \
-            "0.4991, 0.5334, 0.6074, 0.7301, 0.9781" \
+            "0.115, 0.1341, 0.1832, 0.2956, 0.5431", \
+            "0.143, 0.1622, 0.2113, 0.3243, 0.5731", \
+            "0.2174, 0.2378, 0.2879, 0.401, 0.6498", \
+            "0.385, 0.4132, 0.474, 0.59, 0.8383", \
+            "0.519, 0.5532, 0.6271, 0.7497, 0.9978" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02967, 0.04455, 0.09954, 0.2555, 0.6145", \
-            "0.02976, 0.04464, 0.09966, 0.2558, 0.6146", \
-            "0.03471, 0.04896, 0.1018, 0.2563, 0.6146", \
-            "0.05996, 0.07524, 0.1212, 0.2637, 0.6171", \
-            "0.08438, 0.102, 0.1477, 0.2771, 0.6214" \
+            "0.03056, 0.04546, 0.1003, 0.2561, 0.615", \
+            "0.03059, 0.04562, 0.1005, 0.2564, 0.6152", \
+            "0.03549, 0.04972, 0.1024, 0.2567, 0.615", \
+            "0.06115, 0.07628, 0.1221, 0.2647, 0.6175", \
+            "0.08592, 0.1033, 0.1487, 0.2779, 0.6223" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1477, 0.169, 0.2176, 0.3139, 0.513", \
-            "0.1739, 0.1948, 0.2436, 0.3404, 0.5405", \
-            "0.2427, 0.2643, 0.314, 0.4112, 0.6114", \
-            "0.4, 0.4277, 0.4876, 0.5916, 0.7933", \
-            "0.5227, 0.5555, 0.6263, 0.739, 0.9433" \
+            "0.1414, 0.1622, 0.2098, 0.3055, 0.5043", \
+            "0.1677, 0.188, 0.236, 0.332, 0.5318", \
+            "0.2355, 0.2567, 0.3056, 0.4022, 0.6021", \
+            "0.3857, 0.4131, 0.4722, 0.5753, 0.7766", \
+            "0.4993, 0.5317, 0.6018, 0.7135, 0.9172" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03696, 0.05049, 0.09278, 0.2045, 0.4669", \
-            "0.03699, 0.05056, 0.09293, 0.2049, 0.4671", \
-            "0.04063, 0.0537, 0.0948, 0.2057, 0.4672", \
-            "0.06438, 0.07812, 0.1166, 0.2191, 0.4731", \
-            "0.08806, 0.1032, 0.1418, 0.2368, 0.4813" \
+            "0.03584, 0.04917, 0.09137, 0.2035, 0.4664", \
+            "0.03589, 0.04926, 0.09168, 0.2036, 0.4664", \
+            "0.0399, 0.05275, 0.09352, 0.2044, 0.4667", \
+            "0.06418, 0.07768, 0.1155, 0.2181, 0.4724", \
+            "0.08844, 0.1032, 0.1412, 0.2362, 0.4809" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1093, 0.1279, 0.1764, 0.2885, 0.5359", \
-            "0.1383, 0.1569, 0.2055, 0.3182, 0.567", \
-            "0.2126, 0.2327, 0.2824, 0.3953, 0.644", \
-            "0.3742, 0.4024, 0.463, 0.5788, 0.8271", \
-            "0.4993, 0.5336, 0.6077, 0.7303, 0.9784" \
+            "0.1126, 0.1315, 0.1804, 0.2928, 0.5402", \
+            "0.1416, 0.1606, 0.2095, 0.3224, 0.5712", \
+            "0.217, 0.2373, 0.2873, 0.4004, 0.6491", \
+            "0.3851, 0.4133, 0.4741, 0.5901, 0.8384", \
+            "0.5191, 0.5533, 0.6272, 0.7499, 0.998" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02917, 0.04408, 0.09922, 0.2555, 0.6144", \
-            "0.02922, 0.04413, 0.09936, 0.2557, 0.6145", \
-            "0.03445, 0.04865, 0.1016, 0.2562, 0.6146", \
-            "0.05997, 0.07524, 0.1211, 0.2636, 0.6173", \
-            "0.08441, 0.102, 0.1477, 0.277, 0.6215" \
+            "0.03014, 0.04506, 0.1, 0.2561, 0.615", \
+            "0.0302, 0.04517, 0.1003, 0.2563, 0.6151", \
+            "0.03528, 0.04949, 0.1023, 0.2567, 0.615", \
+            "0.06116, 0.0763, 0.1221, 0.2647, 0.6177", \
+            "0.08599, 0.1033, 0.1488, 0.2779, 0.6224" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1512, 0.1726, 0.2212, 0.3176, 0.5166", \
-            "0.1765, 0.1974, 0.2464, 0.3432, 0.5432", \
-            "0.2445, 0.2661, 0.3159, 0.4132, 0.6133", \
-            "0.401, 0.4287, 0.4886, 0.5927, 0.7946", \
-            "0.5236, 0.5563, 0.6271, 0.7398, 0.9442" \
+            "0.1447, 0.1656, 0.2133, 0.309, 0.5078", \
+            "0.1701, 0.1905, 0.2386, 0.3346, 0.5345", \
+            "0.237, 0.2583, 0.3074, 0.404, 0.6039", \
+            "0.3866, 0.414, 0.4731, 0.5763, 0.7778", \
+            "0.5, 0.5324, 0.6025, 0.7142, 0.918" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03701, 0.05059, 0.09291, 0.2046, 0.4669", \
-            "0.03705, 0.05064, 0.09319, 0.2048, 0.4672", \
-            "0.04071, 0.05388, 0.09487, 0.2057, 0.4673", \
-            "0.06428, 0.0781, 0.1167, 0.2192, 0.4734", \
-            "0.08796, 0.1031, 0.1418, 0.2369, 0.4816" \
+            "0.03593, 0.04929, 0.09149, 0.2036, 0.4665", \
+            "0.03594, 0.04938, 0.09172, 0.2039, 0.4665", \
+            "0.03996, 0.05294, 0.0938, 0.2046, 0.4666", \
+            "0.06415, 0.07763, 0.1157, 0.2183, 0.4727", \
+            "0.08838, 0.1032, 0.1413, 0.2363, 0.4811" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08982, 0.1085, 0.1572, 0.2694, 0.5171", \
-            "0.1195, 0.1381, 0.1866, 0.2992, 0.5474", \
-            "0.1923, 0.214, 0.2647, 0.3775, 0.626", \
-            "0.328, 0.3604, 0.4277, 0.5437, 0.7912", \
-            "0.4264, 0.4653, 0.5503, 0.6779, 0.9244" \
+            "0.0923, 0.1114, 0.1604, 0.2729, 0.5206", \
+            "0.1219, 0.1409, 0.1898, 0.3027, 0.5509", \
+            "0.1966, 0.2184, 0.2694, 0.3823, 0.6309", \
+            "0.3401, 0.3726, 0.4399, 0.556, 0.8035", \
+            "0.4487, 0.4875, 0.5722, 0.6997, 0.946" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0289, 0.0438, 0.0991, 0.2555, 0.6145", \
-            "0.02888, 0.04395, 0.09922, 0.2557, 0.6145", \
-            "0.04095, 0.05373, 0.1038, 0.2565, 0.6146", \
-            "0.07685, 0.09289, 0.1338, 0.2674, 0.6185", \
-            "0.108, 0.1273, 0.1727, 0.2878, 0.6239" \
+            "0.02989, 0.04477, 0.09991, 0.2561, 0.6149", \
+            "0.02988, 0.04485, 0.1002, 0.2563, 0.6151", \
+            "0.04184, 0.05452, 0.1043, 0.2568, 0.6151", \
+            "0.07879, 0.09439, 0.135, 0.2679, 0.619", \
+            "0.1109, 0.1294, 0.174, 0.2887, 0.6246" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1177, 0.1386, 0.1871, 0.2832, 0.482", \
-            "0.1456, 0.1661, 0.2144, 0.3104, 0.5098", \
-            "0.2209, 0.2434, 0.2938, 0.3907, 0.5903", \
-            "0.3659, 0.3973, 0.4625, 0.5671, 0.7681", \
-            "0.4757, 0.5129, 0.593, 0.7099, 0.9126" \
+            "0.1132, 0.1336, 0.1813, 0.2767, 0.4753", \
+            "0.1411, 0.1612, 0.2086, 0.304, 0.5035", \
+            "0.2148, 0.2368, 0.2865, 0.3827, 0.5822", \
+            "0.3528, 0.3837, 0.4478, 0.5512, 0.7516", \
+            "0.4537, 0.4904, 0.5694, 0.6848, 0.8866" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03591, 0.04952, 0.09221, 0.2043, 0.4669", \
-            "0.03573, 0.0494, 0.09217, 0.2041, 0.4666", \
-            "0.04517, 0.05744, 0.09669, 0.2056, 0.4668", \
-            "0.08094, 0.09509, 0.1292, 0.224, 0.4757", \
-            "0.1114, 0.128, 0.1654, 0.249, 0.4848" \
+            "0.03498, 0.04838, 0.09094, 0.2033, 0.4665", \
+            "0.03479, 0.0482, 0.09085, 0.2033, 0.4661", \
+            "0.04475, 0.05667, 0.09558, 0.2046, 0.4663", \
+            "0.08128, 0.0948, 0.1281, 0.2229, 0.4748", \
+            "0.1126, 0.1285, 0.1647, 0.2477, 0.4838" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1369, 0.1568, 0.2054, 0.3176, 0.5653", \
-            "0.1717, 0.1905, 0.2393, 0.3514, 0.5999", \
-            "0.2343, 0.253, 0.3017, 0.4148, 0.6638", \
-            "0.3478, 0.3672, 0.4164, 0.5292, 0.7777", \
-            "0.4314, 0.4522, 0.5025, 0.6158, 0.8647" \
+            "0.1355, 0.1555, 0.2044, 0.3169, 0.5644", \
+            "0.1698, 0.1889, 0.238, 0.3504, 0.5992", \
+            "0.2288, 0.2479, 0.2968, 0.4101, 0.6591", \
+            "0.3328, 0.3524, 0.4018, 0.5148, 0.7634", \
+            "0.4061, 0.427, 0.4774, 0.5909, 0.8399" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02972, 0.04458, 0.09958, 0.2556, 0.6144", \
-            "0.02972, 0.04471, 0.0998, 0.2558, 0.6147", \
-            "0.02975, 0.04453, 0.09973, 0.256, 0.6146", \
-            "0.0323, 0.04669, 0.1006, 0.2556, 0.6137", \
-            "0.03704, 0.05087, 0.1029, 0.2567, 0.6146" \
+            "0.03055, 0.0455, 0.1004, 0.2562, 0.6149", \
+            "0.03064, 0.04558, 0.1006, 0.2562, 0.6152", \
+            "0.03043, 0.04537, 0.1004, 0.2565, 0.615", \
+            "0.03271, 0.04726, 0.1013, 0.2563, 0.6145", \
+            "0.03725, 0.0512, 0.1034, 0.2574, 0.6151" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1694, 0.1903, 0.239, 0.3353, 0.5336", \
-            "0.2009, 0.2218, 0.2706, 0.3668, 0.567", \
-            "0.2566, 0.2772, 0.326, 0.4229, 0.623", \
-            "0.3698, 0.3907, 0.4394, 0.5361, 0.7356", \
-            "0.4595, 0.4809, 0.5304, 0.6278, 0.8283" \
+            "0.1623, 0.1827, 0.2305, 0.326, 0.524", \
+            "0.194, 0.2144, 0.2624, 0.3578, 0.5578", \
+            "0.2504, 0.2706, 0.3184, 0.4146, 0.6145", \
+            "0.3668, 0.3872, 0.4351, 0.5312, 0.7305", \
+            "0.4621, 0.4831, 0.5318, 0.6285, 0.8288" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03702, 0.0506, 0.09291, 0.2046, 0.4669", \
-            "0.03704, 0.05066, 0.09298, 0.2049, 0.4671", \
-            "0.03632, 0.05003, 0.09285, 0.2048, 0.467", \
-            "0.03739, 0.05097, 0.09318, 0.2043, 0.4657", \
-            "0.04036, 0.05355, 0.09493, 0.206, 0.4675" \
+            "0.03593, 0.04929, 0.09155, 0.2036, 0.4663", \
+            "0.03597, 0.04935, 0.0918, 0.204, 0.4665", \
+            "0.03536, 0.04879, 0.09151, 0.2041, 0.4667", \
+            "0.03648, 0.04984, 0.09201, 0.2033, 0.4654", \
+            "0.0396, 0.05255, 0.09381, 0.205, 0.4671" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1369, 0.1568, 0.2054, 0.3176, 0.5653", \
-            "0.1717, 0.1905, 0.2393, 0.3514, 0.5999", \
-            "0.2343, 0.253, 0.3017, 0.4148, 0.6638", \
-            "0.3478, 0.3672, 0.4277, 0.5437, 0.7912", \
-            "0.4314, 0.4653, 0.5503, 0.6779, 0.9244" \
+            "0.1355, 0.1555, 0.2044, 0.3169, 0.5644", \
+            "0.1698, 0.1889, 0.238, 0.3504, 0.5992", \
+            "0.2288, 0.2479, 0.2968, 0.4101, 0.6591", \
+            "0.3401, 0.3726, 0.4399, 0.556, 0.8035", \
+            "0.4487, 0.4875, 0.5722, 0.6997, 0.946" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02972, 0.04458, 0.09958, 0.2556, 0.6145", \
-            "0.02972, 0.04471, 0.0998, 0.2558, 0.6147", \
-            "0.04095, 0.05373, 0.1038, 0.2565, 0.6146", \
-            "0.07685, 0.09289, 0.1338, 0.2674, 0.6185", \
-            "0.108, 0.1273, 0.1727, 0.2878, 0.6239" \
+            "0.03055, 0.0455, 0.1004, 0.2562, 0.6149", \
+            "0.03064, 0.04558, 0.1006, 0.2563, 0.6152", \
+            "0.04184, 0.05452, 0.1043, 0.2568, 0.6151", \
+            "0.07879, 0.09439, 0.135, 0.2679, 0.619", \
+            "0.1109, 0.1294, 0.174, 0.2887, 0.6246" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1694, 0.1903, 0.239, 0.3353, 0.5336", \
-            "0.2009, 0.2218, 0.2706, 0.3668, 0.567", \
-            "0.2566, 0.2772, 0.326, 0.4229, 0.623", \
-            "0.3698, 0.3973, 0.4625, 0.5671, 0.7681", \
-            "0.4757, 0.5129, 0.593, 0.7099, 0.9126" \
+            "0.1623, 0.1827, 0.2305, 0.326, 0.524", \
+            "0.194, 0.2144, 0.2624, 0.3578, 0.5578", \
+            "0.2504, 0.2706, 0.3184, 0.4146, 0.6145", \
+            "0.3668, 0.3872, 0.4478, 0.5512, 0.7516", \
+            "0.4621, 0.4904, 0.5694, 0.6848, 0.8866" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03702, 0.0506, 0.09291, 0.2046, 0.4669", \
-            "0.03704, 0.05066, 0.09298, 0.2049, 0.4671", \
-            "0.04517, 0.05744, 0.09669, 0.2056, 0.467", \
-            "0.08094, 0.09509, 0.1292, 0.224, 0.4757", \
-            "0.1114, 0.128, 0.1654, 0.249, 0.4848" \
+            "0.03593, 0.04929, 0.09155, 0.2036, 0.4665", \
+            "0.03597, 0.04935, 0.0918, 0.204, 0.4665", \
+            "0.04475, 0.05667, 0.09558, 0.2046, 0.4667", \
+            "0.08128, 0.0948, 0.1281, 0.2229, 0.4748", \
+            "0.1126, 0.1285, 0.1647, 0.2477, 0.4838" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01106, 0.01132, 0.01178, 0.01218, 0.01235", \
-            "0.01098, 0.01116, 0.01157, 0.01204, 0.01193", \
-            "0.01107, 0.0111, 0.0114, 0.01183, 0.01212", \
-            "0.01328, 0.01281, 0.01265, 0.01282, 0.01308", \
-            "0.01733, 0.0163, 0.01567, 0.01557, 0.01572" \
+            "0.01067, 0.01092, 0.01137, 0.01179, 0.01196", \
+            "0.01059, 0.01076, 0.01122, 0.01164, 0.01157", \
+            "0.01068, 0.0107, 0.01099, 0.01143, 0.0117", \
+            "0.01291, 0.0124, 0.01223, 0.0124, 0.01267", \
+            "0.01693, 0.01584, 0.0152, 0.01509, 0.01524" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01505, 0.0159, 0.01638, 0.01675, 0.01666", \
-            "0.01559, 0.01571, 0.0162, 0.01665, 0.0168", \
-            "0.01576, 0.01571, 0.01604, 0.01652, 0.01677", \
-            "0.01824, 0.0176, 0.0174, 0.01765, 0.01796", \
-            "0.02242, 0.02121, 0.02047, 0.02043, 0.02065" \
+            "0.01502, 0.01571, 0.01623, 0.01659, 0.01678", \
+            "0.01539, 0.01551, 0.01608, 0.0165, 0.01661", \
+            "0.01557, 0.01552, 0.01586, 0.01636, 0.01659", \
+            "0.01802, 0.01737, 0.01718, 0.01744, 0.01776", \
+            "0.02215, 0.02092, 0.02018, 0.02016, 0.02038" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.009031, 0.009286, 0.009788, 0.01015, 0.01033", \
-            "0.008909, 0.009094, 0.009477, 0.009961, 0.009818", \
-            "0.008954, 0.008986, 0.009286, 0.009707, 0.009996", \
-            "0.01115, 0.01068, 0.01052, 0.01069, 0.01095", \
-            "0.0152, 0.01417, 0.01354, 0.01344, 0.01359" \
+            "0.008843, 0.009098, 0.009621, 0.00998, 0.01014", \
+            "0.008723, 0.00892, 0.009396, 0.009794, 0.009691", \
+            "0.008788, 0.008811, 0.009108, 0.009538, 0.009824", \
+            "0.01102, 0.01051, 0.01034, 0.01051, 0.01078", \
+            "0.01504, 0.01395, 0.01331, 0.0132, 0.01335" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01693, 0.01804, 0.01842, 0.01885, 0.01863", \
-            "0.01764, 0.01773, 0.01827, 0.01871, 0.01893", \
-            "0.01779, 0.01772, 0.01807, 0.01855, 0.01879", \
-            "0.02025, 0.01959, 0.01941, 0.01967, 0.01999", \
-            "0.0244, 0.02319, 0.02247, 0.02244, 0.02267" \
+            "0.0167, 0.01757, 0.018, 0.01845, 0.0184", \
+            "0.0172, 0.0173, 0.01788, 0.01831, 0.01834", \
+            "0.01733, 0.01729, 0.01766, 0.01816, 0.0184", \
+            "0.01978, 0.01913, 0.01895, 0.01923, 0.01955", \
+            "0.02391, 0.02267, 0.02195, 0.02193, 0.02217" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008432, 0.008784, 0.009422, 0.009682, 0.009715", \
-            "0.007866, 0.008093, 0.008536, 0.008986, 0.008959", \
-            "0.008574, 0.008524, 0.008774, 0.00915, 0.009477", \
-            "0.01464, 0.01383, 0.0135, 0.01361, 0.01385", \
-            "0.02383, 0.02231, 0.02132, 0.02111, 0.02122" \
+            "0.008235, 0.008581, 0.009123, 0.009515, 0.009629", \
+            "0.007725, 0.007925, 0.008464, 0.008863, 0.008841", \
+            "0.008469, 0.008404, 0.008654, 0.009045, 0.009367", \
+            "0.01453, 0.01366, 0.01331, 0.01342, 0.01366", \
+            "0.02361, 0.02201, 0.02097, 0.02075, 0.02086" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02018, 0.02067, 0.02121, 0.02152, 0.0208", \
-            "0.01998, 0.02015, 0.02075, 0.02105, 0.0209", \
-            "0.02089, 0.02075, 0.02102, 0.02149, 0.02162", \
-            "0.02723, 0.02623, 0.02582, 0.02597, 0.02623", \
-            "0.03641, 0.03479, 0.03361, 0.03345, 0.0336" \
+            "0.01949, 0.01992, 0.02047, 0.02079, 0.01989", \
+            "0.01925, 0.01942, 0.02001, 0.02042, 0.02041", \
+            "0.02016, 0.02003, 0.02031, 0.02079, 0.02098", \
+            "0.02644, 0.02545, 0.02503, 0.02521, 0.02549", \
+            "0.03553, 0.03388, 0.03269, 0.03254, 0.0327" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0207, 0.02187, 0.02241, 0.02262, 0.02249", \
-            "0.02158, 0.02179, 0.02218, 0.02254, 0.02194", \
-            "0.02199, 0.02217, 0.02266, 0.02303, 0.02324", \
-            "0.02461, 0.0247, 0.02507, 0.0255, 0.02572", \
-            "0.02862, 0.02863, 0.02894, 0.02935, 0.02964" \
+            "0.0199, 0.02079, 0.02103, 0.02147, 0.02158", \
+            "0.02055, 0.02074, 0.02111, 0.0215, 0.02139", \
+            "0.02098, 0.02117, 0.02163, 0.02206, 0.02218", \
+            "0.02356, 0.02367, 0.02406, 0.02446, 0.02472", \
+            "0.02752, 0.02751, 0.02783, 0.02826, 0.02851" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01305, 0.01465, 0.01499, 0.0155, 0.0156", \
-            "0.01403, 0.01414, 0.01464, 0.01501, 0.0152", \
-            "0.01408, 0.01418, 0.01469, 0.01514, 0.01529", \
-            "0.01645, 0.01649, 0.01692, 0.01739, 0.01767", \
-            "0.0207, 0.02064, 0.02095, 0.0214, 0.02172" \
+            "0.01298, 0.01423, 0.01461, 0.01508, 0.01514", \
+            "0.01364, 0.01378, 0.01429, 0.01464, 0.01483", \
+            "0.01375, 0.01387, 0.0144, 0.01484, 0.01497", \
+            "0.01611, 0.01617, 0.01661, 0.01707, 0.01734", \
+            "0.02029, 0.02024, 0.02056, 0.02101, 0.02133" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01457, 0.01533, 0.01592, 0.01615, 0.0161", \
-            "0.01472, 0.01494, 0.01536, 0.01576, 0.01545", \
-            "0.01528, 0.01535, 0.01572, 0.01609, 0.01636", \
-            "0.01962, 0.01927, 0.01928, 0.01955, 0.01978", \
-            "0.02623, 0.02547, 0.02513, 0.02523, 0.02543" \
+            "0.01407, 0.01469, 0.01508, 0.01549, 0.01561", \
+            "0.01414, 0.01433, 0.01479, 0.01518, 0.01512", \
+            "0.01473, 0.01478, 0.01514, 0.01555, 0.01577", \
+            "0.01905, 0.01867, 0.01868, 0.01894, 0.01919", \
+            "0.02556, 0.02476, 0.0244, 0.02451, 0.02469" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01662, 0.01766, 0.0181, 0.01851, 0.0182", \
-            "0.01701, 0.01715, 0.01769, 0.01803, 0.01805", \
-            "0.01748, 0.01746, 0.01786, 0.01832, 0.01845", \
-            "0.02184, 0.02136, 0.02137, 0.02168, 0.02195", \
-            "0.02855, 0.02771, 0.02728, 0.02742, 0.02766" \
+            "0.01624, 0.01707, 0.01754, 0.01793, 0.01751", \
+            "0.01644, 0.0166, 0.01715, 0.01753, 0.01762", \
+            "0.01695, 0.01695, 0.01735, 0.01781, 0.01797", \
+            "0.02127, 0.02081, 0.02082, 0.02114, 0.02142", \
+            "0.02791, 0.02706, 0.02662, 0.02677, 0.02701" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00337;
-      rise_capacitance : 0.003405;
-      rise_capacitance_range (0.003075, 0.003729);
-      fall_capacitance : 0.003334;
-      fall_capacitance_range (0.003005, 0.003662);
+      capacitance : 0.003047;
+      rise_capacitance : 0.00308;
+      rise_capacitance_range (0.002757, 0.003397);
+      fall_capacitance : 0.003013;
+      fall_capacitance_range (0.002691, 0.003334);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001711");
+          values ("-0.00172");
         }
         fall_power (scalar) {
-          values ("0.001736");
+          values ("0.001745");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003244;
-      rise_capacitance : 0.00328;
-      rise_capacitance_range (0.002902, 0.003653);
-      fall_capacitance : 0.003209;
-      fall_capacitance_range (0.002832, 0.003585);
+      capacitance : 0.003019;
+      rise_capacitance : 0.003053;
+      rise_capacitance_range (0.002674, 0.003425);
+      fall_capacitance : 0.002985;
+      fall_capacitance_range (0.002608, 0.003362);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002271");
+          values ("-0.002096");
         }
         fall_power (scalar) {
-          values ("0.002286");
+          values ("0.002112");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007027;
-      rise_capacitance : 0.006994;
-      rise_capacitance_range (0.005616, 0.008363);
-      fall_capacitance : 0.00706;
-      fall_capacitance_range (0.005794, 0.008364);
+      capacitance : 0.006373;
+      rise_capacitance : 0.006342;
+      rise_capacitance_range (0.00505, 0.007624);
+      fall_capacitance : 0.006405;
+      fall_capacitance_range (0.005225, 0.007624);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001062");
+          values ("-0.001024");
         }
         fall_power (scalar) {
-          values ("0.008817");
+          values ("0.008207");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 21.7728;
-    cell_leakage_power : 629.1;
+    area : 19.9584;
+    cell_leakage_power : 629.4;
     leakage_power () {
-      value : 839.8;
+      value : 844.1;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 806.8;
+      value : 810.5;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 791.3;
+      value : 794;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 427;
+      value : 429.2;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 562.9;
+      value : 557;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 758.3;
+      value : 760.4;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 491.2;
+      value : 483.8;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 355.3;
+      value : 355.9;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1047, 0.1201, 0.1572, 0.2323, 0.3909", \
-            "0.1291, 0.1444, 0.1816, 0.257, 0.4159", \
-            "0.1922, 0.2085, 0.2472, 0.3231, 0.482", \
-            "0.3303, 0.3504, 0.3987, 0.4809, 0.64", \
-            "0.4406, 0.463, 0.5199, 0.6122, 0.7744" \
+            "0.1089, 0.1245, 0.1622, 0.2378, 0.3967", \
+            "0.1333, 0.149, 0.1867, 0.2626, 0.4216", \
+            "0.1979, 0.2145, 0.2536, 0.3299, 0.4889", \
+            "0.3439, 0.364, 0.4125, 0.4952, 0.6546", \
+            "0.4646, 0.4868, 0.5438, 0.6364, 0.7988" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02989, 0.04081, 0.07587, 0.1723, 0.3997", \
-            "0.02996, 0.04081, 0.07598, 0.1725, 0.4", \
-            "0.03592, 0.04645, 0.07989, 0.1738, 0.4002", \
-            "0.06272, 0.07312, 0.1051, 0.1885, 0.4057", \
-            "0.08988, 0.09991, 0.1339, 0.2111, 0.4165" \
+            "0.03126, 0.04223, 0.07735, 0.1734, 0.4006", \
+            "0.03127, 0.04235, 0.07762, 0.1737, 0.4008", \
+            "0.03719, 0.04767, 0.08123, 0.1751, 0.4009", \
+            "0.06433, 0.07453, 0.1065, 0.1901, 0.4066", \
+            "0.09182, 0.1016, 0.1356, 0.2125, 0.4177" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1365, 0.1531, 0.1917, 0.2623, 0.3986", \
-            "0.1588, 0.1751, 0.2138, 0.2847, 0.4213", \
-            "0.2189, 0.2357, 0.2754, 0.3467, 0.4835", \
-            "0.3565, 0.376, 0.4233, 0.5022, 0.642", \
-            "0.4667, 0.4882, 0.5423, 0.6303, 0.7754" \
+            "0.1319, 0.1483, 0.1863, 0.2562, 0.3916", \
+            "0.1543, 0.1703, 0.2084, 0.2787, 0.415", \
+            "0.2135, 0.23, 0.2691, 0.3399, 0.4763", \
+            "0.3444, 0.3637, 0.4106, 0.4889, 0.6282", \
+            "0.4454, 0.4666, 0.5203, 0.6077, 0.7523" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03809, 0.04807, 0.07835, 0.1536, 0.3297", \
-            "0.03811, 0.04815, 0.07857, 0.1537, 0.3299", \
-            "0.04291, 0.05244, 0.0816, 0.1553, 0.3307", \
-            "0.06839, 0.07739, 0.1058, 0.1735, 0.34", \
-            "0.09415, 0.1029, 0.1319, 0.1966, 0.3549" \
+            "0.03721, 0.04708, 0.07717, 0.1525, 0.3289", \
+            "0.03728, 0.04708, 0.07729, 0.1528, 0.3294", \
+            "0.04234, 0.05174, 0.08068, 0.1542, 0.3298", \
+            "0.06838, 0.07717, 0.1052, 0.1728, 0.3395", \
+            "0.09481, 0.1032, 0.1319, 0.1958, 0.3544" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1032, 0.1185, 0.1554, 0.2305, 0.389", \
-            "0.1283, 0.1436, 0.1806, 0.2559, 0.4148", \
-            "0.192, 0.2083, 0.2468, 0.3227, 0.4816", \
-            "0.3304, 0.3505, 0.3987, 0.4809, 0.64", \
-            "0.4407, 0.463, 0.52, 0.6123, 0.7744" \
+            "0.1075, 0.1231, 0.1606, 0.2361, 0.3949", \
+            "0.1326, 0.1482, 0.1858, 0.2616, 0.4206", \
+            "0.1978, 0.2142, 0.2532, 0.3295, 0.4886", \
+            "0.3439, 0.364, 0.4125, 0.4951, 0.6546", \
+            "0.4647, 0.4869, 0.5438, 0.6364, 0.7988" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02965, 0.0405, 0.07562, 0.1722, 0.3997", \
-            "0.02971, 0.04052, 0.07569, 0.1723, 0.4", \
-            "0.03586, 0.0463, 0.07982, 0.1737, 0.4002", \
-            "0.06274, 0.07307, 0.1051, 0.1885, 0.4057", \
-            "0.0899, 0.09993, 0.1339, 0.2111, 0.4165" \
+            "0.03108, 0.04201, 0.07714, 0.1734, 0.4006", \
+            "0.03111, 0.04212, 0.07739, 0.1736, 0.4008", \
+            "0.03709, 0.04759, 0.08112, 0.175, 0.4009", \
+            "0.06436, 0.07454, 0.1065, 0.19, 0.4067", \
+            "0.09192, 0.1017, 0.1356, 0.2125, 0.4177" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1388, 0.1555, 0.1941, 0.2648, 0.4011", \
-            "0.1604, 0.1768, 0.2156, 0.2865, 0.4231", \
-            "0.22, 0.2368, 0.2766, 0.348, 0.4848", \
-            "0.3571, 0.3766, 0.424, 0.5029, 0.6427", \
-            "0.4672, 0.4886, 0.5428, 0.6308, 0.7759" \
+            "0.1341, 0.1506, 0.1886, 0.2585, 0.3946", \
+            "0.1558, 0.1719, 0.2101, 0.2804, 0.4167", \
+            "0.2144, 0.231, 0.2702, 0.341, 0.4775", \
+            "0.3449, 0.3643, 0.4112, 0.4895, 0.6288", \
+            "0.4458, 0.467, 0.5207, 0.6082, 0.7527" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03814, 0.04815, 0.07844, 0.1537, 0.3297", \
-            "0.03818, 0.04815, 0.07863, 0.1539, 0.3298", \
-            "0.04295, 0.05251, 0.08178, 0.1554, 0.3307", \
-            "0.06836, 0.07735, 0.1059, 0.1736, 0.3402", \
-            "0.09412, 0.1028, 0.1319, 0.1967, 0.3551" \
+            "0.03726, 0.04713, 0.07726, 0.1526, 0.329", \
+            "0.03732, 0.04722, 0.07742, 0.1528, 0.3294", \
+            "0.0424, 0.05179, 0.08071, 0.1543, 0.3299", \
+            "0.06837, 0.07719, 0.1053, 0.1727, 0.3396", \
+            "0.09481, 0.1031, 0.132, 0.1959, 0.3545" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.08968, 0.105, 0.142, 0.2171, 0.3754", \
-            "0.1179, 0.1332, 0.1701, 0.2455, 0.404", \
-            "0.1884, 0.2054, 0.2447, 0.3205, 0.479", \
-            "0.3234, 0.345, 0.3978, 0.482, 0.6397", \
-            "0.4248, 0.4486, 0.5116, 0.611, 0.7726" \
+            "0.09345, 0.109, 0.1466, 0.2223, 0.3809", \
+            "0.1216, 0.1372, 0.1747, 0.2505, 0.4093", \
+            "0.1943, 0.2114, 0.2511, 0.3272, 0.4859", \
+            "0.3385, 0.36, 0.413, 0.4976, 0.6556", \
+            "0.4516, 0.4753, 0.5382, 0.6379, 0.7996" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02962, 0.0405, 0.07559, 0.1721, 0.3997", \
-            "0.02961, 0.04063, 0.0759, 0.1725, 0.3996", \
-            "0.04175, 0.05145, 0.08261, 0.1746, 0.4002", \
-            "0.07981, 0.08979, 0.1202, 0.1952, 0.4071", \
-            "0.1156, 0.1253, 0.1593, 0.2286, 0.4217" \
+            "0.03107, 0.04199, 0.07707, 0.1733, 0.4006", \
+            "0.03114, 0.04205, 0.07721, 0.1734, 0.4007", \
+            "0.04288, 0.05256, 0.08381, 0.1757, 0.401", \
+            "0.0815, 0.09137, 0.1218, 0.197, 0.4081", \
+            "0.1178, 0.1274, 0.1612, 0.2304, 0.4231" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1169, 0.1333, 0.1721, 0.2427, 0.379", \
-            "0.1423, 0.1586, 0.1973, 0.2681, 0.4044", \
-            "0.2148, 0.2318, 0.2719, 0.3431, 0.4797", \
-            "0.3594, 0.3802, 0.4311, 0.5118, 0.6505", \
-            "0.4723, 0.495, 0.5546, 0.6485, 0.7931" \
+            "0.1136, 0.1298, 0.1679, 0.2379, 0.3736", \
+            "0.1393, 0.1553, 0.1933, 0.2635, 0.3993", \
+            "0.2106, 0.2273, 0.2668, 0.3375, 0.4737", \
+            "0.3487, 0.3692, 0.4195, 0.4993, 0.6373", \
+            "0.4521, 0.4746, 0.5334, 0.6264, 0.7703" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0381, 0.04804, 0.07829, 0.1536, 0.3297", \
-            "0.03813, 0.04813, 0.07842, 0.1537, 0.3301", \
-            "0.04824, 0.05689, 0.08437, 0.1563, 0.3308", \
-            "0.0882, 0.0964, 0.122, 0.182, 0.3428", \
-            "0.124, 0.1321, 0.1597, 0.2159, 0.3615" \
+            "0.03722, 0.04706, 0.0771, 0.1525, 0.329", \
+            "0.03723, 0.04713, 0.07724, 0.1528, 0.3292", \
+            "0.0477, 0.05618, 0.08335, 0.1552, 0.3299", \
+            "0.08798, 0.09592, 0.1212, 0.1808, 0.3417", \
+            "0.1243, 0.1321, 0.1593, 0.2148, 0.3603" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1182, 0.1351, 0.1722, 0.2474, 0.406", \
-            "0.1479, 0.1633, 0.2005, 0.2762, 0.4346", \
-            "0.1895, 0.2048, 0.2418, 0.3173, 0.4767", \
-            "0.2658, 0.2813, 0.3188, 0.3944, 0.5535", \
-            "0.3225, 0.3387, 0.377, 0.4532, 0.6132" \
+            "0.1197, 0.1365, 0.1742, 0.2499, 0.4086", \
+            "0.1481, 0.1638, 0.2015, 0.2778, 0.4361", \
+            "0.1868, 0.2023, 0.2399, 0.3159, 0.4755", \
+            "0.2541, 0.2698, 0.3078, 0.3839, 0.5433", \
+            "0.3003, 0.3167, 0.3555, 0.432, 0.5923" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02987, 0.04081, 0.07586, 0.1723, 0.3997", \
-            "0.0299, 0.0409, 0.07611, 0.1726, 0.3999", \
-            "0.02962, 0.04064, 0.07575, 0.1724, 0.3999", \
-            "0.03148, 0.04229, 0.07702, 0.1727, 0.3998", \
-            "0.03518, 0.04572, 0.07937, 0.1743, 0.4013" \
+            "0.03126, 0.04224, 0.07735, 0.1735, 0.4006", \
+            "0.03133, 0.04226, 0.07759, 0.1737, 0.4008", \
+            "0.03094, 0.04195, 0.07707, 0.1736, 0.4008", \
+            "0.03257, 0.04349, 0.07834, 0.1739, 0.4007", \
+            "0.0361, 0.04668, 0.08065, 0.1755, 0.4021" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1499, 0.1662, 0.2049, 0.2756, 0.4116", \
-            "0.1761, 0.1924, 0.2313, 0.3023, 0.4376", \
-            "0.2153, 0.2314, 0.2699, 0.3407, 0.4778", \
-            "0.294, 0.3102, 0.349, 0.42, 0.5568", \
-            "0.3579, 0.3743, 0.4136, 0.485, 0.6232" \
+            "0.1449, 0.161, 0.1991, 0.2691, 0.405", \
+            "0.1713, 0.1873, 0.2256, 0.296, 0.4309", \
+            "0.2112, 0.2271, 0.265, 0.3352, 0.4718", \
+            "0.2946, 0.3106, 0.3489, 0.4192, 0.5557", \
+            "0.3659, 0.3822, 0.4209, 0.4917, 0.6295" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03814, 0.04816, 0.07846, 0.1537, 0.3297", \
-            "0.03817, 0.04822, 0.07863, 0.154, 0.3302", \
-            "0.03746, 0.04748, 0.07791, 0.1537, 0.3302", \
-            "0.03855, 0.04857, 0.07894, 0.154, 0.3296", \
-            "0.04097, 0.0508, 0.08073, 0.1556, 0.3323" \
+            "0.03727, 0.04714, 0.07726, 0.1526, 0.329", \
+            "0.03726, 0.04716, 0.07744, 0.1528, 0.3293", \
+            "0.03668, 0.0466, 0.07683, 0.1527, 0.3293", \
+            "0.03782, 0.0477, 0.07787, 0.1531, 0.3289", \
+            "0.04031, 0.04997, 0.07972, 0.1546, 0.3317" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1182, 0.1351, 0.1722, 0.2474, 0.406", \
-            "0.1479, 0.1633, 0.2005, 0.2762, 0.4346", \
-            "0.1895, 0.2054, 0.2447, 0.3205, 0.479", \
-            "0.3234, 0.345, 0.3978, 0.482, 0.6397", \
-            "0.4248, 0.4486, 0.5116, 0.611, 0.7726" \
+            "0.1197, 0.1365, 0.1742, 0.2499, 0.4086", \
+            "0.1481, 0.1638, 0.2015, 0.2778, 0.4361", \
+            "0.1943, 0.2114, 0.2511, 0.3272, 0.4859", \
+            "0.3385, 0.36, 0.413, 0.4976, 0.6556", \
+            "0.4516, 0.4753, 0.5382, 0.6379, 0.7996" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02987, 0.04081, 0.07586, 0.1723, 0.3997", \
-            "0.0299, 0.0409, 0.07611, 0.1726, 0.3999", \
-            "0.04175, 0.05145, 0.08261, 0.1746, 0.4002", \
-            "0.07981, 0.08979, 0.1202, 0.1952, 0.4071", \
-            "0.1156, 0.1253, 0.1593, 0.2286, 0.4217" \
+            "0.03126, 0.04224, 0.07735, 0.1735, 0.4006", \
+            "0.03133, 0.04226, 0.07759, 0.1737, 0.4008", \
+            "0.04288, 0.05256, 0.08381, 0.1757, 0.401", \
+            "0.0815, 0.09137, 0.1218, 0.197, 0.4081", \
+            "0.1178, 0.1274, 0.1612, 0.2304, 0.4231" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1499, 0.1662, 0.2049, 0.2756, 0.4116", \
-            "0.1761, 0.1924, 0.2313, 0.3023, 0.4376", \
-            "0.2153, 0.2318, 0.2719, 0.3431, 0.4797", \
-            "0.3594, 0.3802, 0.4311, 0.5118, 0.6505", \
-            "0.4723, 0.495, 0.5546, 0.6485, 0.7931" \
+            "0.1449, 0.161, 0.1991, 0.2691, 0.405", \
+            "0.1713, 0.1873, 0.2256, 0.296, 0.4309", \
+            "0.2112, 0.2273, 0.2668, 0.3375, 0.4737", \
+            "0.3487, 0.3692, 0.4195, 0.4993, 0.6373", \
+            "0.4521, 0.4746, 0.5334, 0.6264, 0.7703" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03814, 0.04816, 0.07846, 0.1537, 0.3297", \
-            "0.03817, 0.04822, 0.07863, 0.154, 0.3302", \
-            "0.04824, 0.05689, 0.08437, 0.1563, 0.3308", \
-            "0.0882, 0.0964, 0.122, 0.182, 0.3428", \
-            "0.124, 0.1321, 0.1597, 0.2159, 0.3615" \
+            "0.03727, 0.04714, 0.07726, 0.1526, 0.329", \
+            "0.03726, 0.04716, 0.07744, 0.1528, 0.3293", \
+            "0.0477, 0.05618, 0.08335, 0.1552, 0.3299", \
+            "0.08798, 0.09592, 0.1212, 0.1808, 0.3417", \
+            "0.1243, 0.1321, 0.1593, 0.2148, 0.3603" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0273, 0.02629, 0.02652, 0.02727, 0.02789", \
-            "0.02736, 0.02614, 0.02621, 0.02706, 0.0273", \
-            "0.02979, 0.02766, 0.02683, 0.02722, 0.02799", \
-            "0.04452, 0.03921, 0.03477, 0.0332, 0.03299", \
-            "0.0639, 0.05652, 0.04797, 0.04423, 0.04279" \
+            "0.02712, 0.02598, 0.02604, 0.0268, 0.0274", \
+            "0.02726, 0.02582, 0.02577, 0.02659, 0.02686", \
+            "0.02966, 0.02735, 0.02641, 0.02677, 0.02749", \
+            "0.04446, 0.03897, 0.03431, 0.03268, 0.03242", \
+            "0.06377, 0.05622, 0.04737, 0.04353, 0.04206" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03335, 0.0327, 0.03199, 0.03274, 0.03302", \
-            "0.03506, 0.03245, 0.03182, 0.03259, 0.03301", \
-            "0.03742, 0.03409, 0.03246, 0.03279, 0.0334", \
-            "0.05222, 0.04633, 0.04053, 0.03898, 0.03893", \
-            "0.07109, 0.0636, 0.05357, 0.04972, 0.04864" \
+            "0.03319, 0.03233, 0.03187, 0.03253, 0.03298", \
+            "0.03453, 0.0321, 0.03159, 0.03242, 0.03278", \
+            "0.03702, 0.03374, 0.03221, 0.0326, 0.03323", \
+            "0.05182, 0.04591, 0.04013, 0.03862, 0.0386", \
+            "0.07065, 0.06312, 0.05301, 0.04917, 0.04808" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02464, 0.02363, 0.02387, 0.02469, 0.02526", \
-            "0.02464, 0.02346, 0.0237, 0.02437, 0.0246", \
-            "0.02707, 0.02494, 0.02413, 0.02452, 0.02526", \
-            "0.0418, 0.0365, 0.03205, 0.03048, 0.03027", \
-            "0.06119, 0.0538, 0.04525, 0.04151, 0.04007" \
+            "0.02475, 0.02358, 0.02364, 0.02449, 0.02504", \
+            "0.02479, 0.0234, 0.02346, 0.02418, 0.02443", \
+            "0.02723, 0.02492, 0.02398, 0.02436, 0.02507", \
+            "0.04205, 0.03655, 0.03189, 0.03026, 0.02999", \
+            "0.06136, 0.05381, 0.04496, 0.04112, 0.03964" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03575, 0.03544, 0.03466, 0.0354, 0.03563", \
-            "0.03771, 0.03511, 0.03444, 0.03523, 0.0356", \
-            "0.04004, 0.03671, 0.03507, 0.0354, 0.03604", \
-            "0.05478, 0.04889, 0.0431, 0.04156, 0.04153", \
-            "0.07364, 0.06615, 0.05613, 0.0523, 0.05122" \
+            "0.03534, 0.03475, 0.03425, 0.03493, 0.03523", \
+            "0.03693, 0.03445, 0.03394, 0.03476, 0.03522", \
+            "0.03934, 0.03606, 0.03451, 0.03494, 0.03557", \
+            "0.05409, 0.04818, 0.04241, 0.04091, 0.04092", \
+            "0.07291, 0.06538, 0.05528, 0.05146, 0.05038" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02373, 0.02274, 0.02315, 0.02386, 0.02455", \
-            "0.02361, 0.02241, 0.02251, 0.02358, 0.02379", \
-            "0.03, 0.02711, 0.02556, 0.02564, 0.02639", \
-            "0.05816, 0.05151, 0.04466, 0.042, 0.04128", \
-            "0.09338, 0.0849, 0.07274, 0.06706, 0.06474" \
+            "0.02386, 0.02267, 0.02297, 0.02366, 0.02433", \
+            "0.02381, 0.02237, 0.02259, 0.02333, 0.02368", \
+            "0.03022, 0.02715, 0.02548, 0.0255, 0.02624", \
+            "0.05842, 0.0516, 0.04446, 0.04168, 0.0409", \
+            "0.09339, 0.08478, 0.07224, 0.06639, 0.06395" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03976, 0.03836, 0.03791, 0.03845, 0.03869", \
-            "0.04073, 0.03818, 0.03758, 0.0385, 0.03875", \
-            "0.0472, 0.04329, 0.04085, 0.04089, 0.04145", \
-            "0.0767, 0.06952, 0.06062, 0.05761, 0.05695", \
-            "0.1121, 0.1036, 0.0893, 0.08266, 0.08044" \
+            "0.03882, 0.0373, 0.03694, 0.0376, 0.03755", \
+            "0.0397, 0.03721, 0.03675, 0.03761, 0.03791", \
+            "0.04622, 0.04231, 0.03992, 0.04005, 0.04065", \
+            "0.07549, 0.06831, 0.05944, 0.05646, 0.05581", \
+            "0.1107, 0.1021, 0.08774, 0.08113, 0.07887" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0382, 0.03909, 0.03934, 0.03997, 0.041", \
-            "0.04055, 0.03938, 0.03963, 0.04042, 0.04088", \
-            "0.04248, 0.04131, 0.04155, 0.04242, 0.04315", \
-            "0.05168, 0.05056, 0.05044, 0.05116, 0.05172", \
-            "0.06543, 0.06343, 0.0628, 0.0634, 0.06402" \
+            "0.03762, 0.03798, 0.03796, 0.03876, 0.03989", \
+            "0.03983, 0.03831, 0.03837, 0.03938, 0.03924", \
+            "0.04162, 0.04025, 0.04037, 0.04117, 0.04203", \
+            "0.05096, 0.04932, 0.04913, 0.04982, 0.05043", \
+            "0.06408, 0.06191, 0.06125, 0.06182, 0.0624" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03027, 0.03048, 0.02972, 0.03039, 0.031", \
-            "0.03287, 0.03026, 0.02969, 0.03046, 0.03065", \
-            "0.03414, 0.03157, 0.03103, 0.03185, 0.03253", \
-            "0.04315, 0.0404, 0.03957, 0.04028, 0.04095", \
-            "0.05746, 0.05434, 0.05294, 0.05332, 0.05408" \
+            "0.03008, 0.02985, 0.02922, 0.02993, 0.03047", \
+            "0.03225, 0.02973, 0.02927, 0.0301, 0.03023", \
+            "0.03354, 0.03108, 0.03067, 0.03147, 0.03218", \
+            "0.04246, 0.0398, 0.03908, 0.03982, 0.04048", \
+            "0.05656, 0.05352, 0.05221, 0.05261, 0.05337" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03097, 0.03091, 0.03124, 0.03192, 0.03277", \
-            "0.03208, 0.03089, 0.03107, 0.032, 0.03233", \
-            "0.03624, 0.03421, 0.03356, 0.03403, 0.03477", \
-            "0.05492, 0.05103, 0.04755, 0.04658, 0.0465", \
-            "0.0794, 0.07416, 0.06777, 0.06523, 0.06438" \
+            "0.03074, 0.03033, 0.03047, 0.03121, 0.03211", \
+            "0.03182, 0.03034, 0.03048, 0.03136, 0.03146", \
+            "0.03592, 0.0337, 0.03292, 0.03333, 0.03413", \
+            "0.05469, 0.05046, 0.04679, 0.04575, 0.04567", \
+            "0.07873, 0.07334, 0.06675, 0.06411, 0.06318" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03502, 0.03442, 0.03382, 0.03442, 0.03484", \
-            "0.0368, 0.03422, 0.03364, 0.03448, 0.0347", \
-            "0.04067, 0.03743, 0.03594, 0.03637, 0.03699", \
-            "0.05992, 0.05496, 0.05009, 0.04894, 0.04895", \
-            "0.0848, 0.07895, 0.07112, 0.06799, 0.06726" \
+            "0.03445, 0.03357, 0.03308, 0.03377, 0.03401", \
+            "0.03597, 0.03347, 0.03301, 0.03385, 0.03407", \
+            "0.03988, 0.03669, 0.0353, 0.03576, 0.03642", \
+            "0.05897, 0.05405, 0.04926, 0.04814, 0.04814", \
+            "0.08363, 0.0778, 0.06998, 0.06687, 0.06612" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003544;
-      rise_capacitance : 0.003577;
-      rise_capacitance_range (0.003238, 0.003911);
-      fall_capacitance : 0.003512;
-      fall_capacitance_range (0.00317, 0.003852);
+      capacitance : 0.003218;
+      rise_capacitance : 0.003249;
+      rise_capacitance_range (0.002918, 0.003576);
+      fall_capacitance : 0.003188;
+      fall_capacitance_range (0.002854, 0.003521);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002229");
+          values ("-0.002244");
         }
         fall_power (scalar) {
-          values ("0.002258");
+          values ("0.002272");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003419;
-      rise_capacitance : 0.003452;
-      rise_capacitance_range (0.003065, 0.003834);
-      fall_capacitance : 0.003386;
-      fall_capacitance_range (0.002997, 0.003775);
+      capacitance : 0.003191;
+      rise_capacitance : 0.003221;
+      rise_capacitance_range (0.002834, 0.003604);
+      fall_capacitance : 0.00316;
+      fall_capacitance_range (0.00277, 0.003549);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002898");
+          values ("-0.00269");
         }
         fall_power (scalar) {
-          values ("0.002917");
+          values ("0.002709");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007281;
-      rise_capacitance : 0.007246;
-      rise_capacitance_range (0.005782, 0.008702);
-      fall_capacitance : 0.007315;
-      fall_capacitance_range (0.005961, 0.008703);
+      capacitance : 0.006623;
+      rise_capacitance : 0.006589;
+      rise_capacitance_range (0.005214, 0.007957);
+      fall_capacitance : 0.006656;
+      fall_capacitance_range (0.005388, 0.007957);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001273");
+          values ("-0.001218");
         }
         fall_power (scalar) {
-          values ("0.01122");
+          values ("0.01049");
         }
       }
     }

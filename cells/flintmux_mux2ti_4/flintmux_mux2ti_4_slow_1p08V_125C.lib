@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 21.7728;
-    cell_leakage_power : 1928;
+    area : 19.9584;
+    cell_leakage_power : 1931;
     leakage_power () {
-      value : 2144;
+      value : 2126;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2406;
+      value : 2405;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2217;
+      value : 2192;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1767;
+      value : 1795;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1509;
+      value : 1520;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2479;
+      value : 2471;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1323;
+      value : 1329;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1581;
+      value : 1605;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.24, 0.2768, 0.3629, 0.5435, 0.9347", \
-            "0.2713, 0.3083, 0.3947, 0.5758, 0.9664", \
-            "0.3607, 0.3977, 0.484, 0.6655, 1.056", \
-            "0.6426, 0.6872, 0.7831, 0.9676, 1.357", \
-            "0.8845, 0.9385, 1.051, 1.244, 1.633" \
+            "0.2496, 0.2872, 0.3746, 0.556, 0.9476", \
+            "0.281, 0.3188, 0.4065, 0.5885, 0.9793", \
+            "0.3708, 0.4086, 0.4962, 0.6786, 1.07", \
+            "0.66, 0.7051, 0.802, 0.9871, 1.377", \
+            "0.9126, 0.9668, 1.08, 1.274, 1.664" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06875, 0.09299, 0.1756, 0.4106, 0.9621", \
-            "0.06892, 0.09307, 0.1762, 0.4109, 0.9622", \
-            "0.06901, 0.09337, 0.1763, 0.411, 0.962", \
-            "0.09978, 0.1223, 0.1964, 0.4184, 0.9635", \
-            "0.1414, 0.1649, 0.2334, 0.4382, 0.9703" \
+            "0.07196, 0.09639, 0.1789, 0.4131, 0.9641", \
+            "0.07212, 0.09642, 0.179, 0.4132, 0.964", \
+            "0.07225, 0.09667, 0.1792, 0.4131, 0.9641", \
+            "0.1027, 0.1252, 0.199, 0.4207, 0.9654", \
+            "0.145, 0.1683, 0.237, 0.4412, 0.9724" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3192, 0.3618, 0.454, 0.6251, 0.9648", \
-            "0.3503, 0.3918, 0.4848, 0.6566, 0.9958", \
-            "0.4312, 0.4727, 0.5656, 0.7377, 1.077", \
-            "0.701, 0.7473, 0.8476, 1.024, 1.364", \
-            "0.9342, 0.9874, 1.102, 1.289, 1.632" \
+            "0.3069, 0.3488, 0.4393, 0.6088, 0.9478", \
+            "0.3383, 0.3789, 0.4702, 0.6404, 0.9789", \
+            "0.4193, 0.4599, 0.5511, 0.7216, 1.06", \
+            "0.6842, 0.7297, 0.8285, 1.004, 1.343", \
+            "0.9089, 0.9615, 1.074, 1.26, 1.602" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09018, 0.114, 0.1854, 0.368, 0.7975", \
-            "0.09024, 0.1141, 0.1855, 0.3683, 0.7976", \
-            "0.09023, 0.1142, 0.1859, 0.3684, 0.7976", \
-            "0.1161, 0.1383, 0.2046, 0.3782, 0.8004", \
-            "0.1561, 0.1784, 0.2415, 0.405, 0.8136" \
+            "0.08791, 0.1114, 0.1824, 0.3655, 0.796", \
+            "0.08797, 0.1114, 0.1827, 0.366, 0.796", \
+            "0.08799, 0.1115, 0.1827, 0.3659, 0.7959", \
+            "0.1151, 0.1368, 0.2025, 0.3762, 0.799", \
+            "0.1558, 0.1776, 0.2393, 0.4026, 0.8121" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2363, 0.2727, 0.3584, 0.539, 0.9302", \
-            "0.2686, 0.3052, 0.3911, 0.5721, 0.9627", \
-            "0.3594, 0.3959, 0.4818, 0.6632, 1.054", \
-            "0.6427, 0.6872, 0.7829, 0.9672, 1.357", \
-            "0.8849, 0.9388, 1.052, 1.244, 1.634" \
+            "0.2462, 0.2835, 0.3706, 0.552, 0.9435", \
+            "0.2786, 0.3161, 0.4033, 0.5852, 0.976", \
+            "0.3695, 0.407, 0.4942, 0.6764, 1.067", \
+            "0.6601, 0.705, 0.8016, 0.9868, 1.377", \
+            "0.9129, 0.967, 1.081, 1.274, 1.664" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.068, 0.09214, 0.1751, 0.4104, 0.9621", \
-            "0.06805, 0.0923, 0.1756, 0.4108, 0.9622", \
-            "0.06828, 0.09255, 0.1757, 0.4108, 0.962", \
-            "0.09954, 0.1218, 0.1959, 0.4184, 0.9636", \
-            "0.1412, 0.1648, 0.233, 0.4381, 0.9705" \
+            "0.07138, 0.09569, 0.1784, 0.4129, 0.9641", \
+            "0.07148, 0.09563, 0.1787, 0.4129, 0.964", \
+            "0.07167, 0.09595, 0.1786, 0.4131, 0.9641", \
+            "0.1026, 0.1249, 0.1987, 0.4208, 0.9654", \
+            "0.145, 0.1683, 0.2368, 0.4412, 0.9727" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3249, 0.3677, 0.46, 0.6312, 0.971", \
-            "0.355, 0.3967, 0.4899, 0.6618, 1.001", \
-            "0.4349, 0.4765, 0.5696, 0.7418, 1.081", \
-            "0.7033, 0.7496, 0.8501, 1.027, 1.367", \
-            "0.936, 0.9893, 1.103, 1.291, 1.634" \
+            "0.3123, 0.3543, 0.445, 0.6145, 0.9536", \
+            "0.3427, 0.3835, 0.4749, 0.6454, 0.9839", \
+            "0.4226, 0.4633, 0.5548, 0.7254, 1.064", \
+            "0.6861, 0.7317, 0.8308, 1.006, 1.345", \
+            "0.9105, 0.963, 1.076, 1.261, 1.604" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09037, 0.1143, 0.1857, 0.3683, 0.7975", \
-            "0.09043, 0.1144, 0.1858, 0.3685, 0.7976", \
-            "0.09048, 0.1144, 0.1861, 0.3687, 0.7976", \
-            "0.1162, 0.1385, 0.205, 0.3787, 0.8006", \
-            "0.156, 0.1784, 0.2415, 0.4052, 0.8141" \
+            "0.08809, 0.1116, 0.1827, 0.3656, 0.796", \
+            "0.08818, 0.1117, 0.183, 0.3661, 0.796", \
+            "0.08818, 0.1117, 0.183, 0.3659, 0.796", \
+            "0.1151, 0.1369, 0.2027, 0.3765, 0.7992", \
+            "0.1558, 0.1775, 0.2399, 0.403, 0.8125" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2064, 0.2429, 0.3288, 0.5095, 0.9003", \
-            "0.2366, 0.2733, 0.3592, 0.5401, 0.9307", \
-            "0.3317, 0.3682, 0.454, 0.6353, 1.026", \
-            "0.6029, 0.6527, 0.7543, 0.9385, 1.327", \
-            "0.8134, 0.8744, 1.001, 1.197, 1.584" \
+            "0.2151, 0.2524, 0.3397, 0.5213, 0.9123", \
+            "0.2453, 0.2828, 0.3701, 0.5519, 0.9426", \
+            "0.3405, 0.3779, 0.465, 0.6471, 1.038", \
+            "0.6218, 0.6717, 0.7741, 0.959, 1.348", \
+            "0.8446, 0.9055, 1.033, 1.23, 1.617" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06798, 0.09207, 0.175, 0.4104, 0.9619", \
-            "0.06816, 0.09227, 0.1754, 0.4108, 0.9621", \
-            "0.06875, 0.09293, 0.1754, 0.4108, 0.962", \
-            "0.124, 0.1451, 0.2096, 0.4226, 0.9643", \
-            "0.1809, 0.205, 0.2666, 0.4505, 0.9734" \
+            "0.07137, 0.09561, 0.1782, 0.4129, 0.9639", \
+            "0.07158, 0.09582, 0.1783, 0.413, 0.9641", \
+            "0.07198, 0.09618, 0.1791, 0.413, 0.9641", \
+            "0.127, 0.148, 0.2125, 0.4247, 0.9661", \
+            "0.1851, 0.2088, 0.2703, 0.4539, 0.9754" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2748, 0.3167, 0.4095, 0.5807, 0.9199", \
-            "0.3021, 0.3436, 0.4364, 0.6077, 0.9466", \
-            "0.3909, 0.4323, 0.525, 0.6968, 1.036", \
-            "0.6763, 0.7258, 0.83, 1.007, 1.346", \
-            "0.8966, 0.9555, 1.081, 1.271, 1.612" \
+            "0.2179, 0.3065, 0.3976, 0.5672, 0.9056", \
+            "0.2932, 0.3339, 0.425, 0.5947, 0.9328", \
+            "0.3824, 0.4229, 0.5139, 0.684, 1.022", \
+            "0.6623, 0.711, 0.8134, 0.9887, 1.327", \
+            "0.8749, 0.9328, 1.056, 1.244, 1.584" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09017, 0.1139, 0.1852, 0.368, 0.7975", \
-            "0.09026, 0.114, 0.1856, 0.3684, 0.7976", \
-            "0.09025, 0.1141, 0.1857, 0.3683, 0.7975", \
-            "0.1416, 0.161, 0.2186, 0.3847, 0.802", \
-            "0.203, 0.2237, 0.2771, 0.4213, 0.8198" \
+            "0.08644, 0.1113, 0.1823, 0.3654, 0.7959", \
+            "0.08799, 0.1113, 0.1827, 0.3655, 0.796", \
+            "0.08801, 0.1115, 0.1828, 0.366, 0.796", \
+            "0.1405, 0.1594, 0.2162, 0.3822, 0.8005", \
+            "0.2021, 0.2222, 0.2745, 0.4183, 0.8175" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2683, 0.3148, 0.4008, 0.5815, 0.9735", \
-            "0.314, 0.3511, 0.4373, 0.6181, 1.009", \
-            "0.4018, 0.4388, 0.5253, 0.7071, 1.098", \
-            "0.5731, 0.6102, 0.6966, 0.8779, 1.268", \
-            "0.7013, 0.7391, 0.826, 1.008, 1.398" \
+            "0.2719, 0.3175, 0.4048, 0.5863, 0.9785", \
+            "0.3161, 0.354, 0.4415, 0.6229, 1.014", \
+            "0.4004, 0.4383, 0.5261, 0.7087, 1.1", \
+            "0.5597, 0.5977, 0.6854, 0.8675, 1.258", \
+            "0.6757, 0.7142, 0.8023, 0.9847, 1.375" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06875, 0.09298, 0.1756, 0.4106, 0.9619", \
-            "0.06894, 0.09323, 0.1758, 0.4107, 0.9622", \
-            "0.0689, 0.09299, 0.1758, 0.411, 0.962", \
-            "0.06951, 0.09365, 0.1762, 0.4102, 0.9618", \
-            "0.0722, 0.09607, 0.1776, 0.411, 0.9611" \
+            "0.07196, 0.09634, 0.1789, 0.4131, 0.9638", \
+            "0.07206, 0.09652, 0.1793, 0.4134, 0.9641", \
+            "0.07214, 0.09658, 0.1793, 0.4134, 0.964", \
+            "0.07237, 0.09681, 0.1794, 0.4124, 0.9638", \
+            "0.07472, 0.09869, 0.1804, 0.4134, 0.9631" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3524, 0.3937, 0.4864, 0.6575, 0.9983", \
-            "0.3889, 0.4304, 0.523, 0.6933, 1.032", \
-            "0.4683, 0.5099, 0.603, 0.7751, 1.114", \
-            "0.6334, 0.6748, 0.7675, 0.9388, 1.277", \
-            "0.7662, 0.8078, 0.9009, 1.073, 1.411" \
+            "0.3394, 0.3798, 0.4708, 0.6402, 0.9802", \
+            "0.3758, 0.4164, 0.5074, 0.6761, 1.014", \
+            "0.456, 0.4967, 0.5881, 0.7586, 1.097", \
+            "0.6241, 0.6646, 0.7556, 0.9254, 1.263", \
+            "0.7622, 0.803, 0.8944, 1.065, 1.402" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09037, 0.1143, 0.1856, 0.3681, 0.7976", \
-            "0.09047, 0.1144, 0.186, 0.3682, 0.7975", \
-            "0.09045, 0.1144, 0.1859, 0.3685, 0.7975", \
-            "0.08987, 0.1138, 0.1852, 0.3667, 0.7968", \
-            "0.09104, 0.1149, 0.1864, 0.3682, 0.7958" \
+            "0.08809, 0.1116, 0.1827, 0.3656, 0.796", \
+            "0.08819, 0.1117, 0.1831, 0.3659, 0.7961", \
+            "0.08821, 0.1117, 0.1828, 0.366, 0.7961", \
+            "0.08773, 0.1113, 0.1824, 0.3644, 0.7955", \
+            "0.0889, 0.1124, 0.1833, 0.3657, 0.7945" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2683, 0.3148, 0.4008, 0.5815, 0.9735", \
-            "0.314, 0.3511, 0.4373, 0.6181, 1.009", \
-            "0.4018, 0.4388, 0.5253, 0.7071, 1.098", \
-            "0.6029, 0.6527, 0.7543, 0.9385, 1.327", \
-            "0.8134, 0.8744, 1.001, 1.197, 1.584" \
+            "0.2719, 0.3175, 0.4048, 0.5863, 0.9785", \
+            "0.3161, 0.354, 0.4415, 0.6229, 1.014", \
+            "0.4004, 0.4383, 0.5261, 0.7087, 1.1", \
+            "0.6218, 0.6717, 0.7741, 0.959, 1.348", \
+            "0.8446, 0.9055, 1.033, 1.23, 1.617" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06875, 0.09298, 0.1756, 0.4106, 0.9619", \
-            "0.06894, 0.09323, 0.1758, 0.4108, 0.9622", \
-            "0.0689, 0.09299, 0.1758, 0.411, 0.962", \
-            "0.124, 0.1451, 0.2096, 0.4226, 0.9643", \
-            "0.1809, 0.205, 0.2666, 0.4505, 0.9734" \
+            "0.07196, 0.09634, 0.1789, 0.4131, 0.9639", \
+            "0.07206, 0.09652, 0.1793, 0.4134, 0.9641", \
+            "0.07214, 0.09658, 0.1793, 0.4134, 0.9641", \
+            "0.127, 0.148, 0.2125, 0.4247, 0.9661", \
+            "0.1851, 0.2088, 0.2703, 0.4539, 0.9754" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3524, 0.3937, 0.4864, 0.6575, 0.9983", \
-            "0.3889, 0.4304, 0.523, 0.6933, 1.032", \
-            "0.4683, 0.5099, 0.603, 0.7751, 1.114", \
-            "0.6763, 0.7258, 0.83, 1.007, 1.346", \
-            "0.8966, 0.9555, 1.081, 1.271, 1.612" \
+            "0.3394, 0.3798, 0.4708, 0.6402, 0.9802", \
+            "0.3758, 0.4164, 0.5074, 0.6761, 1.014", \
+            "0.456, 0.4967, 0.5881, 0.7586, 1.097", \
+            "0.6623, 0.711, 0.8134, 0.9887, 1.327", \
+            "0.8749, 0.9328, 1.056, 1.244, 1.584" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09037, 0.1143, 0.1856, 0.3681, 0.7976", \
-            "0.09047, 0.1144, 0.186, 0.3684, 0.7976", \
-            "0.09045, 0.1144, 0.1859, 0.3685, 0.7975", \
-            "0.1416, 0.161, 0.2186, 0.3847, 0.802", \
-            "0.203, 0.2237, 0.2771, 0.4213, 0.8198" \
+            "0.08809, 0.1116, 0.1827, 0.3656, 0.796", \
+            "0.08819, 0.1117, 0.1831, 0.3659, 0.7961", \
+            "0.08821, 0.1117, 0.1828, 0.366, 0.7961", \
+            "0.1405, 0.1594, 0.2162, 0.3822, 0.8005", \
+            "0.2021, 0.2222, 0.2745, 0.4183, 0.8175" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01576, 0.016, 0.0166, 0.01721, 0.01754", \
-            "0.01585, 0.01592, 0.0165, 0.01707, 0.01738", \
-            "0.0158, 0.01583, 0.01632, 0.01693, 0.01731", \
-            "0.0169, 0.01637, 0.01636, 0.01675, 0.01719", \
-            "0.01925, 0.01792, 0.01733, 0.01742, 0.01776" \
+            "0.0154, 0.01568, 0.01625, 0.01687, 0.01722", \
+            "0.01557, 0.01559, 0.01615, 0.01673, 0.01706", \
+            "0.01551, 0.01551, 0.01598, 0.01659, 0.01698", \
+            "0.01664, 0.01606, 0.01603, 0.01641, 0.01685", \
+            "0.01903, 0.01762, 0.01699, 0.01706, 0.0174" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01724, 0.01914, 0.01984, 0.0202, 0.01967", \
-            "0.01946, 0.01925, 0.01976, 0.02042, 0.02072", \
-            "0.01951, 0.01923, 0.01962, 0.02028, 0.02067", \
-            "0.02082, 0.01991, 0.01971, 0.02015, 0.02062", \
-            "0.02335, 0.02167, 0.02074, 0.0208, 0.02119" \
+            "0.01739, 0.01915, 0.01968, 0.02068, 0.02186", \
+            "0.01923, 0.01905, 0.01961, 0.02026, 0.02055", \
+            "0.01929, 0.01902, 0.01947, 0.02013, 0.0205", \
+            "0.0206, 0.0197, 0.01953, 0.01998, 0.02046", \
+            "0.02312, 0.02144, 0.02052, 0.0206, 0.021" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01423, 0.01447, 0.01507, 0.01567, 0.01597", \
-            "0.01428, 0.01436, 0.01495, 0.01552, 0.01581", \
-            "0.0142, 0.01424, 0.01473, 0.01535, 0.01572", \
-            "0.01528, 0.01474, 0.01474, 0.01513, 0.01556", \
-            "0.01762, 0.01629, 0.0157, 0.01579, 0.01612" \
+            "0.01405, 0.01429, 0.01488, 0.01549, 0.01583", \
+            "0.01416, 0.01419, 0.01475, 0.01535, 0.01567", \
+            "0.01407, 0.01408, 0.01456, 0.01518, 0.01557", \
+            "0.0152, 0.01461, 0.01458, 0.01497, 0.01541", \
+            "0.01759, 0.01617, 0.01554, 0.01562, 0.01595" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01847, 0.021, 0.02146, 0.02211, 0.02184", \
-            "0.02105, 0.02086, 0.02136, 0.02201, 0.02232", \
-            "0.02109, 0.0208, 0.02121, 0.02187, 0.02225", \
-            "0.02238, 0.02146, 0.02127, 0.02172, 0.0222", \
-            "0.02489, 0.02321, 0.02229, 0.02236, 0.02276" \
+            "0.01851, 0.0207, 0.0211, 0.02173, 0.0225", \
+            "0.02061, 0.02045, 0.021, 0.02165, 0.02196", \
+            "0.02065, 0.02039, 0.02084, 0.02152, 0.02191", \
+            "0.02195, 0.02106, 0.02089, 0.02136, 0.02185", \
+            "0.02448, 0.02279, 0.02188, 0.02197, 0.02238" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01405, 0.01425, 0.01499, 0.01556, 0.01582", \
-            "0.01366, 0.01378, 0.01447, 0.01505, 0.01531", \
-            "0.01363, 0.01362, 0.01408, 0.01471, 0.0151", \
-            "0.01674, 0.01577, 0.01547, 0.01576, 0.01616", \
-            "0.02182, 0.01974, 0.01858, 0.01846, 0.01871" \
+            "0.007276, 0.01407, 0.01479, 0.01537, 0.01566", \
+            "0.01355, 0.01363, 0.0143, 0.0149, 0.01518", \
+            "0.01354, 0.0135, 0.01395, 0.01459, 0.015", \
+            "0.01672, 0.01567, 0.01534, 0.01562, 0.01604", \
+            "0.02182, 0.01964, 0.01841, 0.01826, 0.01851" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02215, 0.02333, 0.02393, 0.02446, 0.02504", \
-            "0.02307, 0.02287, 0.02346, 0.02391, 0.02405", \
-            "0.02311, 0.02281, 0.02322, 0.02393, 0.02425", \
-            "0.02668, 0.02527, 0.02465, 0.02493, 0.02534", \
-            "0.03206, 0.02958, 0.02783, 0.02757, 0.02782" \
+            "0.009842, 0.0226, 0.02328, 0.02382, 0.02295", \
+            "0.02224, 0.02224, 0.02286, 0.02342, 0.02352", \
+            "0.02246, 0.02217, 0.02262, 0.02332, 0.02368", \
+            "0.02602, 0.02463, 0.02404, 0.02434, 0.02475", \
+            "0.03137, 0.02889, 0.02715, 0.0269, 0.02718" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0213, 0.02376, 0.02477, 0.02545, 0.02439", \
-            "0.02386, 0.02402, 0.02458, 0.02525, 0.02522", \
-            "0.02409, 0.02421, 0.02481, 0.02543, 0.02572", \
-            "0.0251, 0.02514, 0.02567, 0.02627, 0.02663", \
-            "0.0266, 0.02658, 0.02702, 0.02761, 0.02802" \
+            "0.02086, 0.02343, 0.02384, 0.02375, 0.02544", \
+            "0.02306, 0.02316, 0.02367, 0.02423, 0.02466", \
+            "0.02332, 0.02338, 0.02395, 0.02454, 0.02488", \
+            "0.02429, 0.0243, 0.02481, 0.02542, 0.02577", \
+            "0.02578, 0.02573, 0.02617, 0.02675, 0.02716" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01511, 0.01841, 0.01878, 0.01942, 0.01987", \
-            "0.01826, 0.01805, 0.01853, 0.01915, 0.01954", \
-            "0.0183, 0.018, 0.01848, 0.01918, 0.01955", \
-            "0.01903, 0.01872, 0.01916, 0.01982, 0.02021", \
-            "0.02054, 0.02019, 0.02055, 0.02119, 0.02162" \
+            "0.01537, 0.01804, 0.01845, 0.01908, 0.01952", \
+            "0.01788, 0.0177, 0.01821, 0.01883, 0.0192", \
+            "0.01795, 0.01769, 0.01821, 0.0189, 0.01926", \
+            "0.0187, 0.01843, 0.0189, 0.01956, 0.01994", \
+            "0.02019, 0.01987, 0.02026, 0.02091, 0.02133" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01767, 0.019, 0.01988, 0.0205, 0.02011", \
-            "0.01876, 0.0189, 0.01953, 0.02015, 0.02027", \
-            "0.01886, 0.01892, 0.01945, 0.02007, 0.02041", \
-            "0.02092, 0.02045, 0.02057, 0.02101, 0.02139", \
-            "0.02421, 0.02316, 0.0228, 0.02303, 0.02336" \
+            "0.01407, 0.01875, 0.01932, 0.01956, 0.02055", \
+            "0.0183, 0.0184, 0.01899, 0.01956, 0.01992", \
+            "0.01843, 0.01844, 0.01895, 0.01957, 0.01994", \
+            "0.0205, 0.01999, 0.02007, 0.02052, 0.0209", \
+            "0.0238, 0.02269, 0.02229, 0.02251, 0.02284" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01863, 0.02087, 0.02135, 0.02194, 0.02245", \
-            "0.02067, 0.02046, 0.021, 0.02153, 0.02179", \
-            "0.0207, 0.02041, 0.02085, 0.02156, 0.0219", \
-            "0.02286, 0.022, 0.02191, 0.02237, 0.02278", \
-            "0.0263, 0.02489, 0.02419, 0.02438, 0.02472" \
+            "0.01261, 0.02032, 0.02087, 0.02145, 0.02124", \
+            "0.02006, 0.01997, 0.02054, 0.02112, 0.02136", \
+            "0.0202, 0.01993, 0.02041, 0.02111, 0.02147", \
+            "0.02236, 0.02153, 0.02147, 0.02195, 0.02235", \
+            "0.02578, 0.02438, 0.02371, 0.02391, 0.02425" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003216;
-      rise_capacitance : 0.003253;
-      rise_capacitance_range (0.002936, 0.003562);
-      fall_capacitance : 0.00318;
-      fall_capacitance_range (0.002869, 0.003491);
+      capacitance : 0.002896;
+      rise_capacitance : 0.00293;
+      rise_capacitance_range (0.002621, 0.003233);
+      fall_capacitance : 0.002862;
+      fall_capacitance_range (0.002557, 0.003167);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001302");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.001334");
+          values ("0.00134");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003091;
-      rise_capacitance : 0.003128;
-      rise_capacitance_range (0.002763, 0.003486);
-      fall_capacitance : 0.003055;
-      fall_capacitance_range (0.002695, 0.003414);
+      capacitance : 0.002868;
+      rise_capacitance : 0.002903;
+      rise_capacitance_range (0.002538, 0.003261);
+      fall_capacitance : 0.002834;
+      fall_capacitance_range (0.002474, 0.003194);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001751");
+          values ("-0.001608");
         }
         fall_power (scalar) {
-          values ("0.001772");
+          values ("0.001629");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00679;
-      rise_capacitance : 0.006759;
-      rise_capacitance_range (0.005464, 0.008047);
-      fall_capacitance : 0.00682;
-      fall_capacitance_range (0.005629, 0.008047);
+      capacitance : 0.00614;
+      rise_capacitance : 0.00611;
+      rise_capacitance_range (0.0049, 0.007313);
+      fall_capacitance : 0.00617;
+      fall_capacitance_range (0.005062, 0.007313);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006866");
+          values ("-0.0006631");
         }
         fall_power (scalar) {
-          values ("0.007011");
+          values ("0.006505");
         }
       }
     }

@@ -50,38 +50,38 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 21.7728;
-    cell_leakage_power : 354.2;
+    area : 19.9584;
+    cell_leakage_power : 354;
     leakage_power () {
-      value : 417.5;
+      value : 416.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 429.7;
+      value : 430.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 413.3;
+      value : 410.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 307;
+      value : 309.7;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 315.8;
+      value : 315.1;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 425.6;
+      value : 424.8;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 266.6;
+      value : 265;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 257.8;
+      value : 259.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1506, 0.1738, 0.2288, 0.3443, 0.5932", \
-            "0.1788, 0.2021, 0.2573, 0.3733, 0.6227", \
-            "0.2596, 0.2833, 0.3386, 0.4547, 0.7039", \
-            "0.4625, 0.4931, 0.5602, 0.681, 0.9297", \
-            "0.626, 0.6617, 0.7425, 0.8723, 1.121" \
+            "0.1565, 0.1801, 0.236, 0.3521, 0.6011", \
+            "0.1848, 0.2086, 0.2646, 0.3811, 0.6306", \
+            "0.2666, 0.2906, 0.3467, 0.4632, 0.7126", \
+            "0.477, 0.5078, 0.5754, 0.6968, 0.9456", \
+            "0.6503, 0.686, 0.7671, 0.8974, 1.147" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04285, 0.05883, 0.1126, 0.2646, 0.6212", \
-            "0.04296, 0.05884, 0.113, 0.2647, 0.6212", \
-            "0.04599, 0.06112, 0.1139, 0.2649, 0.6213", \
-            "0.077, 0.0924, 0.139, 0.2766, 0.6244", \
-            "0.1102, 0.1263, 0.1727, 0.2964, 0.6321" \
+            "0.04479, 0.06086, 0.1146, 0.2661, 0.6224", \
+            "0.04491, 0.06102, 0.1148, 0.2665, 0.6224", \
+            "0.04759, 0.06288, 0.1155, 0.2667, 0.6225", \
+            "0.0791, 0.09441, 0.1412, 0.2786, 0.6258", \
+            "0.1129, 0.1287, 0.1751, 0.299, 0.6337" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2066, 0.2353, 0.2935, 0.3991, 0.6033", \
-            "0.2354, 0.2613, 0.3198, 0.4259, 0.6306", \
-            "0.3086, 0.3344, 0.3928, 0.4991, 0.7038", \
-            "0.5084, 0.5389, 0.6067, 0.72, 0.9271", \
-            "0.6707, 0.7052, 0.7836, 0.9066, 1.118" \
+            "0.1983, 0.2274, 0.2845, 0.3891, 0.5928", \
+            "0.2281, 0.2535, 0.311, 0.4161, 0.6201", \
+            "0.3011, 0.3264, 0.3838, 0.489, 0.6931", \
+            "0.495, 0.5251, 0.5921, 0.7043, 0.9107", \
+            "0.6491, 0.6831, 0.7607, 0.8827, 1.093" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05782, 0.07286, 0.117, 0.2271, 0.4844", \
-            "0.05786, 0.07294, 0.1172, 0.2274, 0.4847", \
-            "0.05854, 0.07348, 0.1176, 0.2279, 0.4847", \
-            "0.08786, 0.1018, 0.1425, 0.2445, 0.492", \
-            "0.12, 0.1337, 0.174, 0.2689, 0.5059" \
+            "0.05645, 0.07127, 0.1151, 0.2254, 0.4832", \
+            "0.05649, 0.07131, 0.1155, 0.226, 0.4834", \
+            "0.05747, 0.07208, 0.1158, 0.226, 0.4834", \
+            "0.08742, 0.1011, 0.1413, 0.243, 0.4912", \
+            "0.1202, 0.1336, 0.1731, 0.2673, 0.5047" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1479, 0.1709, 0.2257, 0.3412, 0.5899", \
-            "0.1772, 0.2003, 0.2552, 0.3711, 0.6204", \
-            "0.2591, 0.2826, 0.3377, 0.4536, 0.7029", \
-            "0.4626, 0.4932, 0.5602, 0.6809, 0.9297", \
-            "0.6261, 0.6619, 0.7427, 0.8724, 1.121" \
+            "0.1541, 0.1776, 0.2333, 0.3492, 0.5982", \
+            "0.1834, 0.207, 0.2627, 0.3791, 0.6286", \
+            "0.2661, 0.2899, 0.3458, 0.4622, 0.7117", \
+            "0.4771, 0.5078, 0.5753, 0.6967, 0.9456", \
+            "0.6504, 0.6862, 0.7672, 0.8975, 1.147" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04237, 0.05826, 0.1122, 0.2644, 0.6212", \
-            "0.04246, 0.05828, 0.1125, 0.2646, 0.6212", \
-            "0.04571, 0.06081, 0.1135, 0.2649, 0.6213", \
-            "0.07694, 0.09222, 0.1387, 0.2766, 0.6245", \
-            "0.1102, 0.1262, 0.1726, 0.2963, 0.6322" \
+            "0.04443, 0.06041, 0.1142, 0.266, 0.6224", \
+            "0.04455, 0.06055, 0.1145, 0.2663, 0.6224", \
+            "0.04737, 0.06254, 0.1152, 0.2666, 0.6225", \
+            "0.07908, 0.09425, 0.1411, 0.2785, 0.626", \
+            "0.113, 0.1287, 0.175, 0.2989, 0.6338" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2104, 0.2389, 0.2972, 0.4028, 0.6071", \
-            "0.2381, 0.2641, 0.3227, 0.4289, 0.6335", \
-            "0.3105, 0.3364, 0.395, 0.5013, 0.706", \
-            "0.5096, 0.5401, 0.608, 0.7214, 0.9286", \
-            "0.6717, 0.7061, 0.7845, 0.9076, 1.119" \
+            "0.2019, 0.2308, 0.288, 0.3926, 0.5964", \
+            "0.2306, 0.2561, 0.3137, 0.4188, 0.6229", \
+            "0.3028, 0.3282, 0.3857, 0.491, 0.6952", \
+            "0.496, 0.5261, 0.5931, 0.7055, 0.912", \
+            "0.65, 0.6839, 0.7616, 0.8835, 1.094" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05788, 0.07299, 0.1171, 0.2273, 0.4845", \
-            "0.05791, 0.07305, 0.1174, 0.2278, 0.4847", \
-            "0.05863, 0.07361, 0.1177, 0.2279, 0.4847", \
-            "0.0878, 0.1018, 0.1426, 0.2446, 0.4924", \
-            "0.1199, 0.1337, 0.174, 0.269, 0.5062" \
+            "0.05651, 0.0714, 0.1152, 0.2255, 0.4833", \
+            "0.05659, 0.07141, 0.1155, 0.226, 0.4835", \
+            "0.05752, 0.07212, 0.1158, 0.2262, 0.4835", \
+            "0.08742, 0.1011, 0.1413, 0.2432, 0.4915", \
+            "0.1202, 0.1335, 0.1731, 0.2673, 0.5049" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1289, 0.1519, 0.2068, 0.3224, 0.5714", \
-            "0.1588, 0.1818, 0.2367, 0.3526, 0.6017", \
-            "0.2468, 0.271, 0.3263, 0.442, 0.6912", \
-            "0.438, 0.4718, 0.5451, 0.6663, 0.9138", \
-            "0.5815, 0.6206, 0.7115, 0.847, 1.093" \
+            "0.1342, 0.1578, 0.2135, 0.3297, 0.5789", \
+            "0.1641, 0.1877, 0.2434, 0.3598, 0.6091", \
+            "0.2534, 0.2779, 0.3338, 0.4501, 0.6995", \
+            "0.4541, 0.4879, 0.5616, 0.6834, 0.9311", \
+            "0.6086, 0.6476, 0.7386, 0.8746, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04237, 0.05827, 0.1122, 0.2644, 0.6212", \
-            "0.04243, 0.05833, 0.1125, 0.2645, 0.6214", \
-            "0.05021, 0.06414, 0.1147, 0.2653, 0.6215", \
-            "0.09745, 0.1126, 0.1543, 0.2818, 0.6259", \
-            "0.1407, 0.1569, 0.2024, 0.3109, 0.635" \
+            "0.04442, 0.0604, 0.1142, 0.2659, 0.6223", \
+            "0.04449, 0.06045, 0.1143, 0.2663, 0.6224", \
+            "0.05155, 0.06559, 0.1162, 0.2665, 0.6225", \
+            "0.0998, 0.1148, 0.1565, 0.2836, 0.627", \
+            "0.1438, 0.1595, 0.205, 0.3135, 0.6367" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.178, 0.2052, 0.2638, 0.3693, 0.5734", \
-            "0.2055, 0.2314, 0.2899, 0.3956, 0.5998", \
-            "0.2913, 0.3169, 0.3752, 0.4813, 0.6857", \
-            "0.4992, 0.5321, 0.6048, 0.7192, 0.9255", \
-            "0.6551, 0.6925, 0.7797, 0.9082, 1.118" \
+            "0.172, 0.1992, 0.2566, 0.3612, 0.5648", \
+            "0.2003, 0.2257, 0.2832, 0.3879, 0.5915", \
+            "0.2859, 0.311, 0.3683, 0.4733, 0.6772", \
+            "0.488, 0.5203, 0.5919, 0.7049, 0.9103", \
+            "0.6361, 0.6729, 0.7589, 0.8858, 1.094" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05782, 0.07283, 0.1169, 0.2271, 0.4844", \
-            "0.05784, 0.07286, 0.1171, 0.2274, 0.4846", \
-            "0.06057, 0.07472, 0.1181, 0.2279, 0.4845", \
-            "0.1122, 0.1247, 0.1597, 0.2524, 0.4953", \
-            "0.1578, 0.1705, 0.2073, 0.2877, 0.5119" \
+            "0.05643, 0.07123, 0.115, 0.2254, 0.4833", \
+            "0.05647, 0.07126, 0.1152, 0.2258, 0.4834", \
+            "0.05974, 0.07353, 0.1162, 0.2264, 0.4836", \
+            "0.1115, 0.1236, 0.158, 0.2506, 0.4942", \
+            "0.1574, 0.1697, 0.2059, 0.2856, 0.5104" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.153, 0.1983, 0.2533, 0.3688, 0.6179", \
-            "0.2088, 0.2321, 0.2872, 0.4026, 0.6519", \
-            "0.2721, 0.2953, 0.3506, 0.4668, 0.7163", \
-            "0.3873, 0.4108, 0.4661, 0.5823, 0.8314", \
-            "0.4747, 0.4989, 0.5551, 0.6715, 0.921" \
+            "0.1566, 0.1999, 0.2557, 0.3717, 0.621", \
+            "0.2097, 0.2335, 0.2894, 0.4052, 0.6551", \
+            "0.2693, 0.2931, 0.3491, 0.4659, 0.7156", \
+            "0.3747, 0.3987, 0.4548, 0.5715, 0.8208", \
+            "0.4516, 0.4761, 0.5329, 0.6498, 0.8995" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04287, 0.05881, 0.1126, 0.2646, 0.6212", \
-            "0.04292, 0.05881, 0.1128, 0.265, 0.6214", \
-            "0.04278, 0.05884, 0.113, 0.265, 0.6212", \
-            "0.04404, 0.05988, 0.1133, 0.2645, 0.6206", \
-            "0.04756, 0.06306, 0.1152, 0.2656, 0.6214" \
+            "0.04479, 0.06089, 0.1146, 0.2661, 0.6224", \
+            "0.04489, 0.06101, 0.1146, 0.2665, 0.6226", \
+            "0.04462, 0.0609, 0.1149, 0.2665, 0.6224", \
+            "0.04567, 0.06174, 0.1151, 0.266, 0.622", \
+            "0.04879, 0.06448, 0.117, 0.2669, 0.6225" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2281, 0.254, 0.3125, 0.4179, 0.6218", \
-            "0.261, 0.2869, 0.3454, 0.4505, 0.6558", \
-            "0.3173, 0.3433, 0.4019, 0.5083, 0.713", \
-            "0.4301, 0.456, 0.5144, 0.6204, 0.8244", \
-            "0.5209, 0.5469, 0.6057, 0.712, 0.9166" \
+            "0.2201, 0.2455, 0.3029, 0.4073, 0.6107", \
+            "0.253, 0.2785, 0.336, 0.4401, 0.6448", \
+            "0.31, 0.3355, 0.3931, 0.4984, 0.7025", \
+            "0.4261, 0.4515, 0.5089, 0.6139, 0.8174", \
+            "0.5228, 0.5483, 0.6061, 0.7115, 0.9155" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05788, 0.07298, 0.1171, 0.2273, 0.4844", \
-            "0.05793, 0.07303, 0.1173, 0.2274, 0.4845", \
-            "0.05779, 0.07291, 0.1173, 0.2273, 0.4845", \
-            "0.05769, 0.07283, 0.1171, 0.2268, 0.4831", \
-            "0.05913, 0.07425, 0.1183, 0.2282, 0.4843" \
+            "0.05651, 0.07141, 0.1152, 0.2255, 0.4834", \
+            "0.05657, 0.07145, 0.1156, 0.2261, 0.4834", \
+            "0.05639, 0.0713, 0.1155, 0.2261, 0.4835", \
+            "0.05639, 0.07132, 0.1152, 0.2251, 0.4821", \
+            "0.05792, 0.07279, 0.1165, 0.2265, 0.4834" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.153, 0.1983, 0.2533, 0.3688, 0.6179", \
-            "0.2088, 0.2321, 0.2872, 0.4026, 0.6519", \
-            "0.2721, 0.2953, 0.3506, 0.4668, 0.7163", \
-            "0.438, 0.4718, 0.5451, 0.6663, 0.9138", \
-            "0.5815, 0.6206, 0.7115, 0.847, 1.093" \
+            "0.1566, 0.1999, 0.2557, 0.3717, 0.621", \
+            "0.2097, 0.2335, 0.2894, 0.4052, 0.6551", \
+            "0.2693, 0.2931, 0.3491, 0.4659, 0.7156", \
+            "0.4541, 0.4879, 0.5616, 0.6834, 0.9311", \
+            "0.6086, 0.6476, 0.7386, 0.8746, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04287, 0.05881, 0.1126, 0.2646, 0.6212", \
-            "0.04292, 0.05881, 0.1128, 0.265, 0.6214", \
-            "0.05021, 0.06414, 0.1147, 0.2653, 0.6215", \
-            "0.09745, 0.1126, 0.1543, 0.2818, 0.6259", \
-            "0.1407, 0.1569, 0.2024, 0.3109, 0.635" \
+            "0.04479, 0.06089, 0.1146, 0.2661, 0.6224", \
+            "0.04489, 0.06101, 0.1146, 0.2665, 0.6226", \
+            "0.05155, 0.06559, 0.1162, 0.2665, 0.6225", \
+            "0.0998, 0.1148, 0.1565, 0.2836, 0.627", \
+            "0.1438, 0.1595, 0.205, 0.3135, 0.6367" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2281, 0.254, 0.3125, 0.4179, 0.6218", \
-            "0.261, 0.2869, 0.3454, 0.4505, 0.6558", \
-            "0.3173, 0.3433, 0.4019, 0.5083, 0.713", \
-            "0.4992, 0.5321, 0.6048, 0.7192, 0.9255", \
-            "0.6551, 0.6925, 0.7797, 0.9082, 1.118" \
+            "0.2201, 0.2455, 0.3029, 0.4073, 0.6107", \
+            "0.253, 0.2785, 0.336, 0.4401, 0.6448", \
+            "0.31, 0.3355, 0.3931, 0.4984, 0.7025", \
+            "0.488, 0.5203, 0.5919, 0.7049, 0.9103", \
+            "0.6361, 0.6729, 0.7589, 0.8858, 1.094" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05788, 0.07298, 0.1171, 0.2273, 0.4844", \
-            "0.05793, 0.07303, 0.1173, 0.2274, 0.4846", \
-            "0.06057, 0.07472, 0.1181, 0.2279, 0.4845", \
-            "0.1122, 0.1247, 0.1597, 0.2524, 0.4953", \
-            "0.1578, 0.1705, 0.2073, 0.2877, 0.5119" \
+            "0.05651, 0.07141, 0.1152, 0.2255, 0.4834", \
+            "0.05657, 0.07145, 0.1156, 0.2261, 0.4834", \
+            "0.05974, 0.07353, 0.1162, 0.2264, 0.4836", \
+            "0.1115, 0.1236, 0.158, 0.2506, 0.4942", \
+            "0.1574, 0.1697, 0.2059, 0.2856, 0.5104" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01911, 0.02036, 0.02101, 0.02182, 0.02226", \
-            "0.02034, 0.02023, 0.02088, 0.0218, 0.02198", \
-            "0.02061, 0.02028, 0.02062, 0.02131, 0.02181", \
-            "0.02464, 0.02277, 0.02194, 0.02205, 0.02249", \
-            "0.0311, 0.02762, 0.02536, 0.02475, 0.02485" \
+            "0.01834, 0.01999, 0.0206, 0.02142, 0.02187", \
+            "0.02005, 0.01989, 0.02047, 0.02138, 0.0216", \
+            "0.02031, 0.01991, 0.02022, 0.0209, 0.02141", \
+            "0.02443, 0.02244, 0.02155, 0.02164, 0.02208", \
+            "0.03093, 0.02731, 0.02493, 0.02429, 0.02439" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01618, 0.02493, 0.0252, 0.02606, 0.02635", \
-            "0.02553, 0.02468, 0.02509, 0.02591, 0.02622", \
-            "0.02583, 0.02478, 0.02491, 0.02564, 0.02619", \
-            "0.0303, 0.02772, 0.02639, 0.02652, 0.02703", \
-            "0.03689, 0.03296, 0.0299, 0.02926, 0.02946" \
+            "0.01651, 0.02471, 0.02502, 0.02585, 0.02594", \
+            "0.02524, 0.02446, 0.02493, 0.02577, 0.02607", \
+            "0.02555, 0.02455, 0.02474, 0.02551, 0.02599", \
+            "0.03003, 0.02745, 0.02615, 0.02632, 0.02682", \
+            "0.03661, 0.03265, 0.02959, 0.02898, 0.0292" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01736, 0.01833, 0.01901, 0.0198, 0.0202", \
-            "0.01825, 0.01816, 0.01883, 0.01978, 0.01988", \
-            "0.01849, 0.01817, 0.01852, 0.01922, 0.01971", \
-            "0.02251, 0.02065, 0.01982, 0.01993, 0.02036", \
-            "0.02897, 0.0255, 0.02323, 0.02262, 0.02272" \
+            "0.01687, 0.01816, 0.0188, 0.01961, 0.02005", \
+            "0.01817, 0.01804, 0.01863, 0.01957, 0.01973", \
+            "0.01841, 0.01803, 0.01835, 0.01903, 0.01954", \
+            "0.02254, 0.02055, 0.01966, 0.01975, 0.02019", \
+            "0.02904, 0.02542, 0.02304, 0.0224, 0.0225" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01722, 0.02699, 0.02731, 0.02812, 0.02828", \
-            "0.02759, 0.02676, 0.02718, 0.028, 0.02829", \
-            "0.02786, 0.02683, 0.02694, 0.02767, 0.02823", \
-            "0.0323, 0.02974, 0.0284, 0.02855, 0.02906", \
-            "0.0389, 0.03496, 0.03191, 0.03127, 0.0315" \
+            "0.0175, 0.02659, 0.02686, 0.0277, 0.02809", \
+            "0.02704, 0.02629, 0.02676, 0.02759, 0.02791", \
+            "0.02734, 0.02635, 0.02653, 0.02729, 0.02782", \
+            "0.03179, 0.02923, 0.02793, 0.02811, 0.02862", \
+            "0.03837, 0.03441, 0.03136, 0.03076, 0.03099" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01721, 0.01782, 0.01862, 0.01938, 0.01974", \
-            "0.01729, 0.01722, 0.018, 0.01881, 0.01906", \
-            "0.0184, 0.01784, 0.01801, 0.0187, 0.01915", \
-            "0.02752, 0.02467, 0.02305, 0.02283, 0.02315", \
-            "0.03993, 0.03532, 0.03158, 0.03041, 0.03027" \
+            "0.01687, 0.01764, 0.0184, 0.01919, 0.01957", \
+            "0.01727, 0.01712, 0.01785, 0.01866, 0.01895", \
+            "0.01837, 0.01775, 0.01787, 0.01857, 0.01903", \
+            "0.02761, 0.02462, 0.0229, 0.02265, 0.02297", \
+            "0.03998, 0.03525, 0.03132, 0.03009, 0.02992" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02411, 0.02965, 0.03018, 0.03084, 0.02984", \
-            "0.02992, 0.02916, 0.02966, 0.03043, 0.03061", \
-            "0.03106, 0.02987, 0.02981, 0.03053, 0.03093", \
-            "0.04138, 0.03776, 0.03524, 0.03492, 0.03524", \
-            "0.05426, 0.04918, 0.04403, 0.04254, 0.0424" \
+            "0.02373, 0.02891, 0.02911, 0.03009, 0.02953", \
+            "0.02915, 0.02837, 0.02898, 0.02981, 0.03", \
+            "0.0303, 0.02913, 0.02911, 0.02986, 0.03029", \
+            "0.04053, 0.0369, 0.03443, 0.03415, 0.03448", \
+            "0.05333, 0.04823, 0.04309, 0.04162, 0.0415" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02186, 0.0306, 0.03119, 0.03191, 0.03143", \
-            "0.03055, 0.03057, 0.0312, 0.03187, 0.03308", \
-            "0.03121, 0.03113, 0.03177, 0.03252, 0.03286", \
-            "0.03401, 0.03383, 0.03434, 0.03512, 0.03563", \
-            "0.03827, 0.03789, 0.03823, 0.03895, 0.03949" \
+            "0.02118, 0.02975, 0.03017, 0.03092, 0.03083", \
+            "0.02964, 0.02955, 0.03012, 0.03084, 0.03198", \
+            "0.03029, 0.03012, 0.03073, 0.03151, 0.03182", \
+            "0.03304, 0.03282, 0.0333, 0.03408, 0.03457", \
+            "0.03724, 0.03681, 0.03713, 0.03785, 0.03842" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01238, 0.02341, 0.02367, 0.02445, 0.02486", \
-            "0.02382, 0.02298, 0.02338, 0.02415, 0.02459", \
-            "0.02408, 0.02317, 0.02357, 0.02442, 0.02481", \
-            "0.02647, 0.02553, 0.02584, 0.02666, 0.02719", \
-            "0.03068, 0.02962, 0.02977, 0.03053, 0.03112" \
+            "0.01303, 0.02293, 0.02327, 0.02405, 0.02446", \
+            "0.02335, 0.0226, 0.02303, 0.0238, 0.02422", \
+            "0.02364, 0.02281, 0.02327, 0.02411, 0.02449", \
+            "0.02603, 0.02516, 0.02553, 0.02635, 0.02686", \
+            "0.03018, 0.02918, 0.02937, 0.03015, 0.03073" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01954, 0.02421, 0.02491, 0.02565, 0.02558", \
-            "0.02392, 0.0239, 0.0246, 0.02534, 0.02607", \
-            "0.02481, 0.02449, 0.02489, 0.02561, 0.026", \
-            "0.03076, 0.02925, 0.02869, 0.02897, 0.02939", \
-            "0.0391, 0.03661, 0.0349, 0.03468, 0.03488" \
+            "0.01903, 0.0237, 0.02428, 0.02506, 0.0252", \
+            "0.02346, 0.02333, 0.02399, 0.02475, 0.02546", \
+            "0.02433, 0.02393, 0.0243, 0.02504, 0.02542", \
+            "0.03032, 0.02872, 0.0281, 0.02837, 0.02877", \
+            "0.03861, 0.03603, 0.03422, 0.03397, 0.03417" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01824, 0.02653, 0.02693, 0.02764, 0.02735", \
-            "0.02687, 0.02607, 0.02652, 0.02729, 0.0276", \
-            "0.02757, 0.02652, 0.02669, 0.02747, 0.02787", \
-            "0.03392, 0.03165, 0.03054, 0.03079, 0.03121", \
-            "0.04247, 0.0394, 0.0369, 0.03654, 0.03676" \
+            "0.01838, 0.02592, 0.02619, 0.02707, 0.02699", \
+            "0.02625, 0.02548, 0.02601, 0.0268, 0.02711", \
+            "0.02697, 0.02597, 0.02619, 0.02699, 0.02739", \
+            "0.03328, 0.03103, 0.02998, 0.03025, 0.03067", \
+            "0.04175, 0.0387, 0.03623, 0.03588, 0.03611" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003369;
-      rise_capacitance : 0.003405;
-      rise_capacitance_range (0.003075, 0.003729);
-      fall_capacitance : 0.003333;
-      fall_capacitance_range (0.003005, 0.00366);
+      capacitance : 0.003046;
+      rise_capacitance : 0.00308;
+      rise_capacitance_range (0.002757, 0.003397);
+      fall_capacitance : 0.003012;
+      fall_capacitance_range (0.002691, 0.003332);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001711");
+          values ("-0.001721");
         }
         fall_power (scalar) {
-          values ("0.001736");
+          values ("0.001745");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003244;
-      rise_capacitance : 0.00328;
-      rise_capacitance_range (0.002902, 0.003652);
-      fall_capacitance : 0.003208;
-      fall_capacitance_range (0.002832, 0.003583);
+      capacitance : 0.003018;
+      rise_capacitance : 0.003052;
+      rise_capacitance_range (0.002674, 0.003425);
+      fall_capacitance : 0.002985;
+      fall_capacitance_range (0.002608, 0.00336);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002271");
+          values ("-0.002096");
         }
         fall_power (scalar) {
-          values ("0.002286");
+          values ("0.002112");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007027;
-      rise_capacitance : 0.006994;
-      rise_capacitance_range (0.005617, 0.008363);
-      fall_capacitance : 0.00706;
-      fall_capacitance_range (0.005795, 0.008363);
+      capacitance : 0.006374;
+      rise_capacitance : 0.006342;
+      rise_capacitance_range (0.005051, 0.007624);
+      fall_capacitance : 0.006405;
+      fall_capacitance_range (0.005226, 0.007624);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001056");
+          values ("-0.001018");
         }
         fall_power (scalar) {
-          values ("0.008826");
+          values ("0.008215");
         }
       }
     }

@@ -19,15 +19,15 @@ X = S ? A1 : A0, compact clocked-inverter mux in one diffusion strip; nf output 
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.37 / 3.22 |
-| A1 | input | 3.25 / 3.09 |
-| S | input | 7.03 / 6.79 |
+| A0 | input | 3.05 / 2.90 |
+| A1 | input | 3.02 / 2.87 |
+| S | input | 6.37 / 6.14 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
+- Size 3.84 x 3.78 um = 14.52 um2 (8 CoreSites), row cell on CoreSite, taps in the rails.
 - Generator: klayout.db (`flintmux.layout.generators.mux2ti.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -35,13 +35,13 @@ X = S ? A1 : A0, compact clocked-inverter mux in one diffusion strip; nf output 
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 136.0 / 160.7 | 58.2 / 54.4 | 209.6 / 245.6 |
-| A1 -> X | combinational | 133.6 / 163.8 | 57.8 / 54.5 | 205.8 / 251.0 |
-| S -> X | combinational | 165.6 / 185.6 | 58.2 / 54.5 | 254.0 / 285.9 |
+| A0 -> X | combinational | 137.8 / 154.2 | 58.4 / 53.3 | 212.3 / 234.5 |
+| A1 -> X | combinational | 135.6 / 157.1 | 58.1 / 53.4 | 208.9 / 239.6 |
+| S -> X | combinational | 162.6 / 178.2 | 58.4 / 53.4 | 249.3 / 273.5 |
 
 ## Power
 
-- Leakage (mean over input states): 173.9 pW typ, 1016.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 173.7 pW typ, 1018.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,7 +49,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 16.33 | A0 -> X | 136.0 / 160.7 | 3.37 |
+| flintmux_mux2ti_1 | 14.52 | A0 -> X | 137.8 / 154.2 | 3.05 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -58,6 +58,6 @@ Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell 
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 16.33 | 165.2 | 2698 | 0.98 |
+| flintmux_mux2ti_1 | 14.52 | 162.9 | 2365 | 0.86 |
 | sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |

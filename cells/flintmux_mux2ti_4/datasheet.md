@@ -19,15 +19,15 @@ X = S ? A1 : A0, compact clocked-inverter mux in one diffusion strip; nf output 
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.37 / 3.22 |
-| A1 | input | 3.24 / 3.09 |
-| S | input | 7.03 / 6.79 |
+| A0 | input | 3.05 / 2.90 |
+| A1 | input | 3.02 / 2.87 |
+| S | input | 6.37 / 6.14 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 5.76 x 3.78 um = 21.77 um2 (12 CoreSites), row cell on CoreSite, taps in the rails.
+- Size 5.28 x 3.78 um = 19.96 um2 (11 CoreSites), row cell on CoreSite, taps in the rails.
 - Generator: klayout.db (`flintmux.layout.generators.mux2ti.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -35,13 +35,13 @@ X = S ? A1 : A0, compact clocked-inverter mux in one diffusion strip; nf output 
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 170.7 / 228.5 | 48.9 / 63.5 | 266.4 / 347.5 |
-| A1 -> X | combinational | 168.3 / 231.9 | 48.4 / 63.6 | 263.0 / 352.9 |
-| S -> X | combinational | 189.1 / 251.1 | 48.9 / 63.6 | 302.7 / 382.6 |
+| A0 -> X | combinational | 176.8 / 220.7 | 50.9 / 62.0 | 276.4 / 335.1 |
+| A1 -> X | combinational | 174.7 / 223.8 | 50.5 / 62.1 | 273.3 / 340.1 |
+| S -> X | combinational | 191.3 / 242.9 | 50.9 / 62.1 | 305.6 / 369.2 |
 
 ## Power
 
-- Leakage (mean over input states): 354.2 pW typ, 1928.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 354.0 pW typ, 1931.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,7 +49,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 21.77 | A0 -> X | 170.7 / 228.5 | 3.37 |
+| flintmux_mux2ti_4 | 19.96 | A0 -> X | 176.8 / 220.7 | 3.05 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -58,6 +58,6 @@ Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell 
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 21.77 | 251.8 | 5482 | 1.30 |
+| flintmux_mux2ti_4 | 19.96 | 251.1 | 5012 | 1.19 |
 | sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
 | sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |
