@@ -134,7 +134,7 @@ def variants() -> list[Variant]:
     for nf in (1, 2, 4):
         for st in ((0.64, 0.90), (0.74, 1.00), (0.84, 1.12)):
             v.append(Variant("ti", nf, tg=st))
-        for st in ((0.64, 0.88), (0.74, 1.00)):
+        for st in ((0.60, 0.90), (0.64, 0.88), (0.74, 1.00)):    # 0.60 / 0.90: what the strip gap holds
             v.append(Variant("tir", nf, tg=st))
     # the drawn clocked-inverter mux (stacks 0.64 / 0.88, the most its strip gap allows):
     # output finger against the load on n

@@ -74,7 +74,8 @@ def test_a_dropped_row_is_caught(rows):
 
 def test_liberty_area_delay_of_the_winners(rows):
     """The cells that meet stay met (no unmet row may hide a regression of these)."""
-    met = {"flintmux_mux2tg_1", "flintmux_mux2tg_2", "flintmux_mux2tg_4"}
+    met = {"flintmux_mux2tg_1", "flintmux_mux2tg_2", "flintmux_mux2tg_4", "flintmux_mux2ti_1",
+           "flintmux_mux2ti_2"}
     for r in rows:
         if r.cell in met:
             assert r.ratio <= GOAL, f"{r.cell} {r.corner}: area x delay {r.ratio:.2f} x the best kit cell"

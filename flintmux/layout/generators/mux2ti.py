@@ -10,19 +10,23 @@ Topology (X = S ? A1 : A0, twelve transistors at x1):
 
 The data gate stands at the rail side and the select gate next to n. That costs about
 4 % of the A0->X delay against the kit's order (data next to n; bench/mux_sizing.py,
-style "tir"), but it makes the two select gates flank n. They are then split gates
-crossed like the TG pair of generators/mux2tg.py, and the whole cell is ONE diffusion
-strip with every rail and drain column shared:
+style "tir"), but it lets the two select gates flank n, so the whole cell is ONE
+diffusion strip with every rail and drain column shared:
 
     SB | S | rail | A0 | g1 | n | g2 | A1 | rail | X gate | X [| gate | rail ...]
 
-g1 is S over the PMOS and SB over the NMOS, g2 the reverse. S runs on GatPoly from
-g1's upper half to g2's lower half under n. SB runs on Metal1 from g1's lower pad to
-g2's upper pad, again under n. n is joined on a Metal2 jumper, so no n Metal1 sits in
-the strip gap. S and SB reach g1 on Metal2 from the select inverter, over the A0 pin,
-each through a Via1 stacked on g1's gate contact. n reaches the output gate the same
-way, on Metal2 over the A1 pin. Every length comes from tech.RULES and the row
-template. The strip widths are the transistor sizes; the vertical plan is checked here.
+g1 is S over the PMOS and SB over the NMOS, g2 the reverse (split gates). Three levels
+run across the strip gap:
+- l: the SB wire (Metal1) from SB's drain column over the S and A0 gates to g1's lower
+  pad, on under n to g2, and up g2 to its upper pad;
+- S: the GatPoly crossing from g1's upper half to g2's lower half under n; the A0 and A1
+  pads and pins (one Via1's worth of Metal1, minimum area) between the two wires; the
+  output gate's n pad;
+- h: the S wire (Metal1) from the S pad over the A0 gate to g1's upper pad.
+n alone is on Metal2: a jumper joins its NMOS and PMOS contacts, and a wire over the
+NMOS strip (clear of the A1 pin, which the router must reach) runs up to a Via1 beside
+the output gate's pad. Every length comes from tech.RULES and the row template. The
+strip widths are the transistor sizes; the vertical plan is checked here.
 """
 from __future__ import annotations
 
@@ -39,7 +43,7 @@ OUT = {"wn": 0.74, "wp": 1.12}     # one output finger (the kit mux2_1's output 
 
 
 def _via_stack_half() -> tuple[float, float]:
-    """(x, y) half size of a Metal1 landing holding a Cont and a Via1 (endcaps in y)."""
+    """(x, y) half size of a Metal1 landing holding a Via1 over a Cont (endcaps in y)."""
     v = R["V1.a"] / 2
     return snap(max(R["Cnt.a"] / 2, v + R["V1.c"])), snap(max(R["Cnt.a"] / 2 + R["M1.c1"], v + R["V1.c1"]))
 
