@@ -35,7 +35,7 @@ if str(ROOT) not in sys.path:
 from bench.mux_compare import (BUILD_BENCH, Subject, corner_header, instance,  # noqa: E402
                                kit_area, parse_values, run_ngspice, write_kit_cells)
 from flintmux.errors import FlowError  # noqa: E402
-from flintmux.funcsim import CORNERS  # noqa: E402
+from flintmux.verify.funcsim import CORNERS  # noqa: E402
 
 SLEW_S = 100e-12                    # the issue-13 table: 100 ps input slew (20-80 %)
 RAMP_S = SLEW_S / 0.6
@@ -55,9 +55,9 @@ class Cand:
     params: dict = field(default_factory=dict)
 
     def area(self) -> float:
-        from flintmux.generators.tinv import tinv
-        from flintmux.generators.tristate import tristate
-        from flintmux.template import row
+        from flintmux.layout.generators.tinv import tinv
+        from flintmux.layout.generators.tristate import tristate
+        from flintmux.layout.template import row
         make = tristate if self.gen == "tristate" else tinv
         c = make(name="sizing", **self.params)
         r = row()
@@ -101,7 +101,7 @@ class Cand:
 
 def shipped() -> list[Cand]:
     """The library's CellSpecs as candidates (their params = what is drawn today)."""
-    from flintmux.library import CELLS
+    from flintmux.layout.library import CELLS
     out = []
     for name, s in CELLS.items():
         if "_tinv_" in name or "_tbuf_" in name:
