@@ -39,7 +39,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from flintmux import libread as L  # noqa: E402
+from flintmux.views import libread as L  # noqa: E402
 from flintmux.errors import FlowError  # noqa: E402
 
 CORNER_FILES = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
@@ -135,7 +135,7 @@ class Row:
 
 
 def _kit_peer(cell: str) -> str:
-    from flintmux.library import CELLS
+    from flintmux.layout.library import CELLS
     spec = CELLS.get(cell)
     return spec.kit_peer[0] if spec and spec.kit_peer else ""
 
