@@ -12,9 +12,10 @@
 * enable inverter TE_B -> TE (1 finger)
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
 MP0 TE TE_B VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
-* pre-inverter A -> AB (2 fingers)
-MN3 AB A VSS VSS sg13_lv_nmos w=1.72u l=0.13u ng=2 m=1
-MP3 AB A VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 m=1
+* pre-inverter A -> AB (1 finger: a taper of 1:3 into the output stage; the same area x
+* delay at 40 fF as 2 fingers in 2 sites less and half the A capacitance, bench/tristate_sizing.py)
+MN3 AB A VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
+MP3 AB A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 * output stage
 MN1 nm TE VSS VSS sg13_lv_nmos w=2.58u l=0.13u ng=3 m=1
 MN2 Y AB nm VSS sg13_lv_nmos w=2.58u l=0.13u ng=3 m=1
