@@ -50,22 +50,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tbuf_4) {
-    area : 27.216;
-    cell_leakage_power : 713.3;
+    area : 23.5872;
+    cell_leakage_power : 657;
     leakage_power () {
-      value : 1457;
+      value : 1375;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 210.6;
+      value : 128.3;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1056;
+      value : 1026;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 129.6;
+      value : 99.33;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04326, 0.06392, 0.133, 0.3127, 0.7165", \
-            "0.06881, 0.08884, 0.1583, 0.3396, 0.7415", \
-            "0.107, 0.128, 0.1966, 0.3777, 0.7816", \
-            "0.1749, 0.203, 0.2745, 0.4551, 0.8591", \
-            "0.2244, 0.2573, 0.3383, 0.5216, 0.9279" \
+            "0.05243, 0.07354, 0.1432, 0.3232, 0.7273", \
+            "0.08279, 0.1031, 0.1728, 0.3524, 0.7572", \
+            "0.1337, 0.1559, 0.2244, 0.4051, 0.8092", \
+            "0.2275, 0.2563, 0.3288, 0.507, 0.91", \
+            "0.2978, 0.3304, 0.4132, 0.5922, 0.9956" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01819, 0.04337, 0.1388, 0.3934, 0.966", \
-            "0.0198, 0.04389, 0.1388, 0.3937, 0.9661", \
-            "0.02723, 0.04762, 0.1398, 0.3939, 0.966", \
-            "0.04622, 0.06734, 0.1475, 0.3968, 0.9671", \
-            "0.06526, 0.08806, 0.1639, 0.4064, 0.9723" \
+            "0.02053, 0.04498, 0.1401, 0.3946, 0.9674", \
+            "0.02201, 0.04543, 0.1402, 0.3947, 0.9674", \
+            "0.03166, 0.05162, 0.1415, 0.3952, 0.9673", \
+            "0.05662, 0.07671, 0.1523, 0.3983, 0.9684", \
+            "0.0816, 0.1019, 0.1735, 0.4071, 0.9727" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04457, 0.06007, 0.1089, 0.2353, 0.5195", \
-            "0.07064, 0.08633, 0.1356, 0.2626, 0.546", \
-            "0.1081, 0.1259, 0.1757, 0.3034, 0.5873", \
-            "0.1718, 0.1957, 0.252, 0.38, 0.6642", \
-            "0.215, 0.2433, 0.3099, 0.443, 0.7311" \
+            "0.05741, 0.07441, 0.1245, 0.251, 0.5356", \
+            "0.08738, 0.104, 0.1542, 0.2805, 0.5651", \
+            "0.1392, 0.1583, 0.2094, 0.3367, 0.6206", \
+            "0.2298, 0.2544, 0.3132, 0.4399, 0.7227", \
+            "0.294, 0.3224, 0.3914, 0.5228, 0.8072" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01429, 0.03076, 0.09478, 0.2666, 0.6534", \
-            "0.01639, 0.03191, 0.09497, 0.267, 0.6533", \
-            "0.02422, 0.03786, 0.09725, 0.2677, 0.6533", \
-            "0.04403, 0.05839, 0.1092, 0.2729, 0.656", \
-            "0.06346, 0.0792, 0.1289, 0.285, 0.6639" \
+            "0.01842, 0.03448, 0.09735, 0.2689, 0.6556", \
+            "0.0196, 0.03511, 0.09764, 0.2695, 0.6557", \
+            "0.03029, 0.04386, 0.1009, 0.27, 0.6555", \
+            "0.05684, 0.07023, 0.118, 0.2759, 0.6582", \
+            "0.08208, 0.09594, 0.143, 0.2896, 0.665" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0264, 0.0448, 0.1122, 0.2913, 0.6947", \
-            "0.04114, 0.06538, 0.1347, 0.3141, 0.7174", \
-            "0.04138, 0.08854, 0.1899, 0.3779, 0.7819", \
-            "-0.09016, 0.02883, 0.2543, 0.5688, 1.035", \
-            "-0.3578, -0.1626, 0.199, 0.6718, 1.292" \
+            "0.02749, 0.04647, 0.1142, 0.2934, 0.6968", \
+            "0.0413, 0.06596, 0.1357, 0.3153, 0.7187", \
+            "0.04121, 0.08871, 0.1904, 0.3789, 0.7831", \
+            "-0.09048, 0.02885, 0.2545, 0.5692, 1.036", \
+            "-0.3582, -0.1626, 0.1992, 0.6721, 1.292" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01835, 0.04326, 0.1388, 0.3935, 0.9663", \
-            "0.02745, 0.04994, 0.1395, 0.3938, 0.9663", \
-            "0.05863, 0.08757, 0.1702, 0.3993, 0.9661", \
-            "0.1622, 0.2149, 0.3301, 0.5509, 1.028", \
-            "0.2797, 0.3564, 0.5147, 0.773, 1.246" \
+            "0.02006, 0.04465, 0.1401, 0.3947, 0.9675", \
+            "0.02804, 0.05081, 0.1408, 0.395, 0.9675", \
+            "0.05844, 0.08776, 0.1711, 0.4006, 0.9674", \
+            "0.1616, 0.2148, 0.3303, 0.5517, 1.029", \
+            "0.2792, 0.3561, 0.5148, 0.7734, 1.246" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0467, 0.06157, 0.11, 0.2362, 0.5209", \
-            "0.073, 0.08847, 0.1373, 0.2633, 0.5483", \
-            "0.11, 0.1282, 0.179, 0.3065, 0.5903", \
-            "0.1693, 0.1964, 0.256, 0.3855, 0.6702", \
-            "0.2042, 0.2402, 0.3116, 0.4472, 0.7348" \
+            "0.04738, 0.0633, 0.1126, 0.2392, 0.5242", \
+            "0.07362, 0.09005, 0.1398, 0.2661, 0.5511", \
+            "0.1105, 0.1294, 0.181, 0.3089, 0.5929", \
+            "0.1698, 0.1973, 0.2575, 0.3875, 0.6724", \
+            "0.2047, 0.241, 0.3128, 0.4489, 0.7368" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0148, 0.0316, 0.09497, 0.2667, 0.6535", \
-            "0.01577, 0.03232, 0.09513, 0.267, 0.6534", \
-            "0.02038, 0.03604, 0.09677, 0.2675, 0.6536", \
-            "0.03398, 0.04935, 0.1044, 0.2698, 0.6545", \
-            "0.04791, 0.06402, 0.1171, 0.2765, 0.6576" \
+            "0.01647, 0.034, 0.09738, 0.2689, 0.6557", \
+            "0.0172, 0.0345, 0.09768, 0.2692, 0.6556", \
+            "0.02119, 0.03765, 0.09905, 0.2698, 0.6558", \
+            "0.0341, 0.05023, 0.1065, 0.272, 0.6566", \
+            "0.04775, 0.06461, 0.1188, 0.2785, 0.6598" \
           );
         }
       }
@@ -180,9 +180,9 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03561, 0.03561, 0.03561, 0.03561, 0.03561", \
-            "0.06016, 0.06016, 0.06016, 0.06016, 0.06016", \
-            "0.09182, 0.09182, 0.09182, 0.09182, 0.09182", \
+            "0.03571, 0.03571, 0.03571, 0.03571, 0.03571", \
+            "0.06033, 0.06033, 0.06033, 0.06033, 0.06033", \
+            "0.09187, 0.09187, 0.09187, 0.09187, 0.09187", \
             "0.1514, 0.1514, 0.1514, 0.1514, 0.1514", \
             "0.193, 0.193, 0.193, 0.193, 0.193" \
           );
@@ -191,33 +191,33 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01847, 0.01847, 0.01847, 0.01847, 0.01847", \
-            "0.03602, 0.03602, 0.03602, 0.03602, 0.03602", \
-            "0.07029, 0.07029, 0.07029, 0.07029, 0.07029", \
-            "0.1717, 0.1717, 0.1717, 0.1717, 0.1717", \
-            "0.2803, 0.2803, 0.2803, 0.2803, 0.2803" \
+            "0.01849, 0.01849, 0.01849, 0.01849, 0.01849", \
+            "0.03601, 0.03601, 0.03601, 0.03601, 0.03601", \
+            "0.07007, 0.07007, 0.07007, 0.07007, 0.07007", \
+            "0.1714, 0.1714, 0.1714, 0.1714, 0.1714", \
+            "0.2799, 0.2799, 0.2799, 0.2799, 0.2799" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01965, 0.01965, 0.01965, 0.01965, 0.01965", \
-            "0.02389, 0.02389, 0.02389, 0.02389, 0.02389", \
-            "0.04716, 0.04716, 0.04716, 0.04716, 0.04716", \
-            "0.1427, 0.1427, 0.1427, 0.1427, 0.1427", \
-            "0.2702, 0.2702, 0.2702, 0.2702, 0.2702" \
+            "0.01942, 0.01942, 0.01942, 0.01942, 0.01942", \
+            "0.02394, 0.02394, 0.02394, 0.02394, 0.02394", \
+            "0.04717, 0.04717, 0.04717, 0.04717, 0.04717", \
+            "0.1425, 0.1425, 0.1425, 0.1425, 0.1425", \
+            "0.2704, 0.2704, 0.2704, 0.2704, 0.2704" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02555, 0.02555, 0.02555, 0.02555, 0.02555", \
-            "0.07906, 0.07906, 0.07906, 0.07906, 0.07906", \
-            "0.2512, 0.2512, 0.2512, 0.2512, 0.2512", \
-            "0.9444, 0.9444, 0.9444, 0.9444, 0.9444", \
-            "1.869, 1.869, 1.869, 1.869, 1.869" \
+            "0.02549, 0.02549, 0.02549, 0.02549, 0.02549", \
+            "0.079, 0.079, 0.079, 0.079, 0.079", \
+            "0.251, 0.251, 0.251, 0.251, 0.251", \
+            "0.944, 0.944, 0.944, 0.944, 0.944", \
+            "1.868, 1.868, 1.868, 1.868, 1.868" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0157, 0.01797, 0.01905, 0.01841, 0.01955", \
-            "0.01568, 0.0167, 0.01822, 0.01861, 0.01887", \
-            "0.02046, 0.02069, 0.02173, 0.02248, 0.02393", \
-            "0.04726, 0.04599, 0.04572, 0.04629, 0.04702", \
-            "0.08618, 0.08311, 0.08154, 0.08134, 0.08173" \
+            "0.01736, 0.01916, 0.01997, 0.02066, 0.02107", \
+            "0.01727, 0.01807, 0.01962, 0.02009, 0.02036", \
+            "0.01985, 0.01976, 0.02059, 0.02178, 0.022", \
+            "0.0354, 0.03294, 0.03203, 0.03239, 0.03297", \
+            "0.05797, 0.05311, 0.05029, 0.04958, 0.04976" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03304, 0.03478, 0.03577, 0.03571, 0.01325", \
-            "0.0329, 0.03399, 0.03556, 0.0357, 0.03565", \
-            "0.03811, 0.03837, 0.03961, 0.04043, 0.04122", \
-            "0.06572, 0.06401, 0.06389, 0.06471, 0.06522", \
-            "0.105, 0.1014, 0.09965, 0.09978, 0.1003" \
+            "0.0258, 0.027, 0.02852, 0.02889, 0.02511", \
+            "0.02545, 0.02635, 0.02779, 0.02835, 0.02855", \
+            "0.02854, 0.02825, 0.02924, 0.03038, 0.03033", \
+            "0.04517, 0.04194, 0.0409, 0.0414, 0.04197", \
+            "0.06797, 0.06274, 0.05912, 0.05866, 0.05898" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04227, 0.04201, 0.04146, 0.04202, 0.04243", \
-            "0.04232, 0.04239, 0.04256, 0.04291, 0.043", \
-            "0.04478, 0.0448, 0.04487, 0.04492, 0.04492", \
-            "0.05734, 0.0573, 0.05728, 0.05727, 0.05727", \
-            "0.07499, 0.07497, 0.07491, 0.07487, 0.07485" \
+            "0.04226, 0.04211, 0.04171, 0.04198, 0.04239", \
+            "0.04226, 0.0423, 0.04258, 0.04287, 0.04295", \
+            "0.04488, 0.04486, 0.04489, 0.04494, 0.04494", \
+            "0.05735, 0.05729, 0.05728, 0.05728, 0.05727", \
+            "0.07499, 0.07497, 0.0749, 0.07486, 0.07484" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04158, 0.04131, 0.04098, 0.04138, 0.04168", \
-            "0.04154, 0.04159, 0.04164, 0.04157, 0.04127", \
-            "0.04407, 0.04409, 0.04405, 0.0439, 0.04443", \
-            "0.05641, 0.05642, 0.05643, 0.05637, 0.05632", \
-            "0.07391, 0.07394, 0.07395, 0.07406, 0.07408" \
+            "0.04157, 0.04131, 0.04101, 0.0413, 0.04162", \
+            "0.04149, 0.04146, 0.0417, 0.04156, 0.0413", \
+            "0.04405, 0.04408, 0.04404, 0.0439, 0.04434", \
+            "0.0564, 0.05642, 0.05642, 0.05638, 0.05632", \
+            "0.0739, 0.07392, 0.07395, 0.07405, 0.07405" \
           );
         }
       }
@@ -275,17 +275,17 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.009786;
-      rise_capacitance : 0.009785;
-      rise_capacitance_range (0.009785, 0.009785);
-      fall_capacitance : 0.009786;
-      fall_capacitance_range (0.009786, 0.009786);
+      capacitance : 0.004807;
+      rise_capacitance : 0.004806;
+      rise_capacitance_range (0.004806, 0.004806);
+      fall_capacitance : 0.004807;
+      fall_capacitance_range (0.004807, 0.004807);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0002716");
+          values ("0.001246");
         }
         fall_power (scalar) {
-          values ("0.02221");
+          values ("0.01469");
         }
       }
     }

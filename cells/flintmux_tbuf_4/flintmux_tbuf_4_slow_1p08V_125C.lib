@@ -50,22 +50,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tbuf_4) {
-    area : 27.216;
-    cell_leakage_power : 1651;
+    area : 23.5872;
+    cell_leakage_power : 1318;
     leakage_power () {
-      value : 2049;
+      value : 1887;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1218;
+      value : 1056;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1692;
+      value : 1188;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 1646;
+      value : 1142;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09483, 0.1456, 0.3172, 0.7674, 1.781", \
-            "0.1288, 0.1787, 0.3508, 0.8009, 1.813", \
-            "0.2064, 0.2551, 0.428, 0.8804, 1.894", \
-            "0.3577, 0.4148, 0.5847, 1.036, 2.049", \
-            "0.4652, 0.536, 0.7099, 1.159, 2.171" \
+            "0.116, 0.1672, 0.3401, 0.7906, 1.804", \
+            "0.1512, 0.2018, 0.3753, 0.8266, 1.839", \
+            "0.2452, 0.2946, 0.4673, 0.92, 1.933", \
+            "0.4446, 0.5049, 0.6744, 1.124, 2.137", \
+            "0.5921, 0.6665, 0.8424, 1.288, 2.298" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04276, 0.1045, 0.3368, 0.9563, 2.35", \
-            "0.04289, 0.1046, 0.3371, 0.9564, 2.35", \
-            "0.04873, 0.1063, 0.3371, 0.9564, 2.35", \
-            "0.08112, 0.1254, 0.3413, 0.9579, 2.35", \
-            "0.1128, 0.1577, 0.3507, 0.9609, 2.351" \
+            "0.04731, 0.1076, 0.3396, 0.959, 2.352", \
+            "0.04742, 0.1077, 0.3398, 0.9591, 2.352", \
+            "0.05417, 0.1095, 0.3399, 0.959, 2.352", \
+            "0.0957, 0.1381, 0.3461, 0.9605, 2.352", \
+            "0.1364, 0.1802, 0.3612, 0.9646, 2.354" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09784, 0.134, 0.2504, 0.5537, 1.238", \
-            "0.1314, 0.1674, 0.2844, 0.5885, 1.272", \
-            "0.2128, 0.25, 0.368, 0.6732, 1.357", \
-            "0.3659, 0.4135, 0.5341, 0.8386, 1.522", \
-            "0.473, 0.5319, 0.6624, 0.9651, 1.648" \
+            "0.1277, 0.1671, 0.2857, 0.5897, 1.274", \
+            "0.1618, 0.201, 0.3199, 0.6248, 1.308", \
+            "0.2584, 0.2978, 0.417, 0.7226, 1.406", \
+            "0.4653, 0.5163, 0.6403, 0.9436, 1.626", \
+            "0.6153, 0.6776, 0.8141, 1.115, 1.795" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03293, 0.07142, 0.2211, 0.6225, 1.525", \
-            "0.03313, 0.07164, 0.2214, 0.6227, 1.525", \
-            "0.04128, 0.07616, 0.2219, 0.6225, 1.525", \
-            "0.07492, 0.1031, 0.2316, 0.6264, 1.526", \
-            "0.1068, 0.1366, 0.2487, 0.6311, 1.53" \
+            "0.04272, 0.07988, 0.227, 0.6278, 1.531", \
+            "0.0429, 0.08005, 0.2275, 0.6279, 1.531", \
+            "0.04953, 0.0833, 0.2276, 0.628, 1.531", \
+            "0.09349, 0.121, 0.2431, 0.6316, 1.531", \
+            "0.1357, 0.1645, 0.2694, 0.6394, 1.535" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05414, 0.09828, 0.2615, 0.697, 1.677", \
-            "0.08514, 0.1298, 0.2934, 0.7288, 1.709", \
-            "0.1357, 0.2016, 0.3747, 0.8108, 1.791", \
-            "0.1726, 0.327, 0.6335, 1.131, 2.113", \
-            "0.09356, 0.3506, 0.8275, 1.499, 2.539" \
+            "0.05729, 0.1021, 0.2656, 0.7013, 1.681", \
+            "0.08683, 0.1325, 0.2969, 0.7321, 1.712", \
+            "0.136, 0.2025, 0.3766, 0.8131, 1.793", \
+            "0.1725, 0.3273, 0.6343, 1.132, 2.115", \
+            "0.09339, 0.3509, 0.828, 1.5, 2.541" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04337, 0.1044, 0.337, 0.9566, 2.351", \
-            "0.04582, 0.1048, 0.3373, 0.9567, 2.351", \
-            "0.07619, 0.1332, 0.342, 0.9567, 2.351", \
-            "0.1978, 0.2828, 0.4923, 1.007, 2.351", \
-            "0.3445, 0.4641, 0.7165, 1.215, 2.417" \
+            "0.04763, 0.1073, 0.3397, 0.9594, 2.353", \
+            "0.04878, 0.1074, 0.3399, 0.9595, 2.353", \
+            "0.07701, 0.1346, 0.3449, 0.9595, 2.353", \
+            "0.1974, 0.283, 0.4938, 1.01, 2.353", \
+            "0.3436, 0.4639, 0.7173, 1.217, 2.42" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1056, 0.1404, 0.2553, 0.5564, 1.237", \
-            "0.1397, 0.1745, 0.2898, 0.5917, 1.271", \
-            "0.2227, 0.2597, 0.3763, 0.6787, 1.358", \
-            "0.3781, 0.4271, 0.5519, 0.856, 1.536", \
-            "0.4854, 0.5477, 0.6857, 0.9922, 1.673" \
+            "0.1075, 0.1445, 0.2612, 0.5631, 1.244", \
+            "0.1416, 0.1787, 0.2958, 0.5981, 1.277", \
+            "0.2242, 0.2632, 0.3816, 0.6846, 1.364", \
+            "0.3794, 0.4294, 0.5559, 0.8609, 1.541", \
+            "0.4867, 0.5497, 0.6892, 0.9966, 1.678" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03415, 0.07326, 0.2215, 0.6227, 1.526", \
-            "0.03416, 0.07346, 0.2219, 0.6228, 1.526", \
-            "0.03797, 0.07601, 0.2225, 0.6228, 1.526", \
-            "0.05702, 0.09217, 0.2287, 0.6243, 1.526", \
-            "0.07739, 0.1125, 0.2399, 0.6261, 1.527" \
+            "0.03852, 0.07909, 0.2271, 0.628, 1.531", \
+            "0.03865, 0.07923, 0.2276, 0.6281, 1.531", \
+            "0.04138, 0.0812, 0.228, 0.6281, 1.531", \
+            "0.05866, 0.09568, 0.2339, 0.6298, 1.532", \
+            "0.07824, 0.115, 0.2447, 0.6312, 1.533" \
           );
         }
       }
@@ -180,43 +180,43 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07167, 0.07167, 0.07167, 0.07167, 0.07167", \
-            "0.1066, 0.1066, 0.1066, 0.1066, 0.1066", \
-            "0.1674, 0.1674, 0.1674, 0.1674, 0.1674", \
-            "0.2849, 0.2849, 0.2849, 0.2849, 0.2849", \
-            "0.3682, 0.3682, 0.3682, 0.3682, 0.3682" \
+            "0.07211, 0.07211, 0.07211, 0.07211, 0.07211", \
+            "0.107, 0.107, 0.107, 0.107, 0.107", \
+            "0.168, 0.168, 0.168, 0.168, 0.168", \
+            "0.2852, 0.2852, 0.2852, 0.2852, 0.2852", \
+            "0.3684, 0.3684, 0.3684, 0.3684, 0.3684" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0432, 0.0432, 0.0432, 0.0432, 0.0432", \
-            "0.05716, 0.05716, 0.05716, 0.05716, 0.05716", \
+            "0.04334, 0.04334, 0.04334, 0.04334, 0.04334", \
+            "0.05706, 0.05706, 0.05706, 0.05706, 0.05706", \
             "0.1053, 0.1053, 0.1053, 0.1053, 0.1053", \
-            "0.2503, 0.2503, 0.2503, 0.2503, 0.2503", \
-            "0.3992, 0.3992, 0.3992, 0.3992, 0.3992" \
+            "0.2498, 0.2498, 0.2498, 0.2498, 0.2498", \
+            "0.3986, 0.3986, 0.3986, 0.3986, 0.3986" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03854, 0.03854, 0.03854, 0.03854, 0.03854", \
-            "0.04392, 0.04392, 0.04392, 0.04392, 0.04392", \
-            "0.0383, 0.0383, 0.0383, 0.0383, 0.0383", \
-            "0.04983, 0.04983, 0.04983, 0.04983, 0.04983", \
-            "0.066, 0.066, 0.066, 0.066, 0.066" \
+            "0.03884, 0.03884, 0.03884, 0.03884, 0.03884", \
+            "0.04452, 0.04452, 0.04452, 0.04452, 0.04452", \
+            "0.03839, 0.03839, 0.03839, 0.03839, 0.03839", \
+            "0.04986, 0.04986, 0.04986, 0.04986, 0.04986", \
+            "0.06604, 0.06604, 0.06604, 0.06604, 0.06604" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03944, 0.03944, 0.03944, 0.03944, 0.03944", \
-            "0.09681, 0.09681, 0.09681, 0.09681, 0.09681", \
-            "0.2493, 0.2493, 0.2493, 0.2493, 0.2493", \
-            "0.8965, 0.8965, 0.8965, 0.8965, 0.8965", \
+            "0.04011, 0.04011, 0.04011, 0.04011, 0.04011", \
+            "0.09744, 0.09744, 0.09744, 0.09744, 0.09744", \
+            "0.2489, 0.2489, 0.2489, 0.2489, 0.2489", \
+            "0.896, 0.896, 0.896, 0.896, 0.896", \
             "1.76, 1.76, 1.76, 1.76, 1.76" \
           );
         }
@@ -227,22 +227,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01106, 0.0121, 0.01258, 0.01238, 0.01299", \
-            "0.01026, 0.01106, 0.01177, 0.01184, 0.0119", \
-            "0.01005, 0.01058, 0.0114, 0.01203, 0.01223", \
-            "0.01282, 0.01293, 0.01348, 0.01412, 0.01451", \
-            "0.0177, 0.01751, 0.01777, 0.01831, 0.01876" \
+            "0.01133, 0.01231, 0.01294, 0.01326, 0.0132", \
+            "0.01107, 0.0118, 0.01246, 0.01265, 0.01273", \
+            "0.01082, 0.01128, 0.01215, 0.01271, 0.01293", \
+            "0.01225, 0.01223, 0.01268, 0.01329, 0.01371", \
+            "0.01504, 0.01454, 0.01462, 0.01509, 0.01555" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0214, 0.02228, 0.02272, 0.02215, 0.01805", \
-            "0.02055, 0.02146, 0.02191, 0.02141, 0.02195", \
-            "0.0203, 0.02098, 0.02189, 0.02242, 0.02209", \
-            "0.02303, 0.02314, 0.02383, 0.02447, 0.02467", \
-            "0.02784, 0.02753, 0.02789, 0.02852, 0.02886" \
+            "0.01617, 0.0172, 0.01789, 0.01835, 0.01807", \
+            "0.01594, 0.01671, 0.01803, 0.0171, 0.0172", \
+            "0.01572, 0.01628, 0.01718, 0.01764, 0.01779", \
+            "0.01728, 0.01716, 0.01771, 0.01835, 0.01863", \
+            "0.0202, 0.01943, 0.01951, 0.02006, 0.02045" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02604, 0.02585, 0.02586, 0.02576, 0.02579", \
-            "0.02555, 0.02561, 0.02556, 0.02534, 0.02535", \
-            "0.02567, 0.02566, 0.02573, 0.02573, 0.02573", \
-            "0.02697, 0.02696, 0.02697, 0.02697, 0.02697", \
-            "0.02916, 0.02914, 0.02915, 0.02915, 0.02914" \
+            "0.02604, 0.02579, 0.02588, 0.02573, 0.02573", \
+            "0.02565, 0.02557, 0.02524, 0.02534, 0.02534", \
+            "0.02566, 0.02566, 0.02574, 0.02573, 0.02573", \
+            "0.02696, 0.02696, 0.02697, 0.02697, 0.02697", \
+            "0.02916, 0.02914, 0.02915, 0.02913, 0.02914" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02576, 0.0256, 0.02561, 0.02581, 0.0258", \
-            "0.02528, 0.02537, 0.02512, 0.02505, 0.02505", \
-            "0.02539, 0.02539, 0.02546, 0.02557, 0.02558", \
-            "0.02668, 0.02668, 0.02667, 0.02666, 0.02666", \
-            "0.02881, 0.02881, 0.02883, 0.02882, 0.02882" \
+            "0.02571, 0.0256, 0.02561, 0.02578, 0.02577", \
+            "0.02532, 0.02535, 0.02511, 0.02507, 0.02507", \
+            "0.02538, 0.02538, 0.02543, 0.02555, 0.02556", \
+            "0.02667, 0.02667, 0.02667, 0.02666, 0.02666", \
+            "0.02881, 0.02882, 0.02881, 0.02881, 0.02882" \
           );
         }
       }
@@ -275,17 +275,17 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.008902;
-      rise_capacitance : 0.008902;
-      rise_capacitance_range (0.008901, 0.008902);
-      fall_capacitance : 0.008903;
-      fall_capacitance_range (0.008903, 0.008903);
+      capacitance : 0.004365;
+      rise_capacitance : 0.004365;
+      rise_capacitance_range (0.004365, 0.004365);
+      fall_capacitance : 0.004365;
+      fall_capacitance_range (0.004365, 0.004365);
       internal_power () {
         rise_power (scalar) {
-          values ("0.0003642");
+          values ("0.001303");
         }
         fall_power (scalar) {
-          values ("0.01357");
+          values ("0.009134");
         }
       }
     }

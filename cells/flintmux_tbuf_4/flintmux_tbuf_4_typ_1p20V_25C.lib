@@ -50,22 +50,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tbuf_4) {
-    area : 27.216;
-    cell_leakage_power : 359.9;
+    area : 23.5872;
+    cell_leakage_power : 308.1;
     leakage_power () {
-      value : 559;
+      value : 512.6;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 190;
+      value : 143.6;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 458;
+      value : 400.9;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 232.7;
+      value : 175.5;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06208, 0.09464, 0.2041, 0.4901, 1.133", \
-            "0.09343, 0.125, 0.2352, 0.5221, 1.165", \
-            "0.1494, 0.1808, 0.2905, 0.5781, 1.222", \
-            "0.2502, 0.2905, 0.3991, 0.6854, 1.329", \
-            "0.3216, 0.371, 0.4871, 0.7725, 1.415" \
+            "0.07522, 0.1081, 0.2183, 0.5047, 1.148", \
+            "0.1093, 0.1414, 0.2516, 0.5374, 1.181", \
+            "0.1819, 0.2143, 0.3236, 0.6112, 1.255", \
+            "0.3184, 0.361, 0.4699, 0.7546, 1.397", \
+            "0.4188, 0.4694, 0.5881, 0.8694, 1.51" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02766, 0.06746, 0.2173, 0.6166, 1.515", \
-            "0.02818, 0.06754, 0.2173, 0.6167, 1.515", \
-            "0.03564, 0.07016, 0.218, 0.6169, 1.515", \
-            "0.06071, 0.09001, 0.2223, 0.6187, 1.516", \
-            "0.08383, 0.1165, 0.2344, 0.6227, 1.517" \
+            "0.03053, 0.06941, 0.219, 0.6183, 1.517", \
+            "0.03081, 0.06955, 0.2191, 0.6184, 1.517", \
+            "0.04071, 0.07363, 0.2195, 0.6186, 1.517", \
+            "0.07271, 0.1016, 0.227, 0.6206, 1.517", \
+            "0.1031, 0.1341, 0.2444, 0.625, 1.519" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06458, 0.08705, 0.1578, 0.3413, 0.7546", \
-            "0.0962, 0.1184, 0.1896, 0.3733, 0.786", \
-            "0.154, 0.1784, 0.2507, 0.4354, 0.8482", \
-            "0.2538, 0.2871, 0.3642, 0.548, 0.9606", \
-            "0.3232, 0.364, 0.4527, 0.6381, 1.05" \
+            "0.08438, 0.1091, 0.1816, 0.3655, 0.7789", \
+            "0.1171, 0.1416, 0.2144, 0.3984, 0.8113", \
+            "0.1928, 0.2192, 0.2927, 0.4774, 0.8903", \
+            "0.3315, 0.367, 0.4478, 0.6307, 1.042", \
+            "0.431, 0.4731, 0.5667, 0.7506, 1.16" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02066, 0.04403, 0.135, 0.3792, 0.9289", \
-            "0.0213, 0.04436, 0.135, 0.3795, 0.9289", \
-            "0.03082, 0.05056, 0.1371, 0.38, 0.929", \
-            "0.05655, 0.07509, 0.1477, 0.3836, 0.931", \
-            "0.08046, 0.1015, 0.1673, 0.3914, 0.9343" \
+            "0.02714, 0.04985, 0.139, 0.3829, 0.9324", \
+            "0.02728, 0.05001, 0.1394, 0.3829, 0.9325", \
+            "0.03796, 0.05736, 0.1414, 0.3832, 0.9324", \
+            "0.07237, 0.09047, 0.1586, 0.3888, 0.9345", \
+            "0.104, 0.1236, 0.1856, 0.3982, 0.9384" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03795, 0.0669, 0.174, 0.4587, 1.101", \
-            "0.06212, 0.09387, 0.2012, 0.4866, 1.128", \
-            "0.08993, 0.1447, 0.2741, 0.5605, 1.202", \
-            "0.0546, 0.1889, 0.4482, 0.8379, 1.496", \
-            "-0.09945, 0.1216, 0.5326, 1.087, 1.875" \
+            "0.03985, 0.06933, 0.1766, 0.4614, 1.103", \
+            "0.06283, 0.09507, 0.2029, 0.4885, 1.13", \
+            "0.08995, 0.1451, 0.2751, 0.5619, 1.204", \
+            "0.05444, 0.1892, 0.4485, 0.8387, 1.497", \
+            "-0.09966, 0.1217, 0.5328, 1.088, 1.876" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02801, 0.06733, 0.2173, 0.6169, 1.515", \
-            "0.03406, 0.06981, 0.2177, 0.6171, 1.515", \
-            "0.0642, 0.1043, 0.2324, 0.6169, 1.516", \
-            "0.1718, 0.2382, 0.3904, 0.714, 1.53", \
-            "0.2972, 0.3923, 0.5878, 0.9403, 1.666" \
+            "0.03054, 0.06905, 0.219, 0.6185, 1.517", \
+            "0.0353, 0.07128, 0.2194, 0.6188, 1.517", \
+            "0.06429, 0.105, 0.234, 0.6185, 1.517", \
+            "0.1712, 0.2381, 0.3911, 0.7154, 1.532", \
+            "0.2964, 0.3921, 0.5881, 0.9412, 1.667" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06883, 0.09053, 0.1608, 0.3442, 0.7587", \
-            "0.101, 0.1228, 0.1933, 0.3766, 0.7888", \
-            "0.1593, 0.1841, 0.2567, 0.4412, 0.8537", \
-            "0.2587, 0.2938, 0.3752, 0.5611, 0.9744", \
-            "0.3249, 0.3707, 0.4648, 0.6552, 1.069" \
+            "0.06998, 0.09323, 0.1649, 0.3488, 0.7635", \
+            "0.1022, 0.1255, 0.1973, 0.3808, 0.7933", \
+            "0.1602, 0.1861, 0.26, 0.4451, 0.8577", \
+            "0.2595, 0.2952, 0.3777, 0.5643, 0.9779", \
+            "0.3258, 0.372, 0.4669, 0.6581, 1.072" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02133, 0.04528, 0.1353, 0.3793, 0.929", \
-            "0.02149, 0.04541, 0.1355, 0.3797, 0.9291", \
-            "0.02637, 0.04913, 0.1368, 0.3797, 0.929", \
-            "0.04219, 0.06394, 0.1438, 0.3813, 0.93", \
-            "0.05824, 0.08083, 0.1562, 0.3853, 0.9308" \
+            "0.02404, 0.04912, 0.1391, 0.3829, 0.9326", \
+            "0.02414, 0.04916, 0.1394, 0.3834, 0.9326", \
+            "0.02816, 0.05217, 0.1405, 0.3833, 0.9325", \
+            "0.04287, 0.0658, 0.147, 0.385, 0.9336", \
+            "0.05838, 0.08207, 0.1593, 0.3889, 0.9344" \
           );
         }
       }
@@ -180,32 +180,32 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04783, 0.04783, 0.04783, 0.04783, 0.04783", \
-            "0.07901, 0.07901, 0.07901, 0.07901, 0.07901", \
-            "0.122, 0.122, 0.122, 0.122, 0.122", \
-            "0.2046, 0.2046, 0.2046, 0.2046, 0.2046", \
-            "0.2612, 0.2612, 0.2612, 0.2612, 0.2612" \
+            "0.04803, 0.04803, 0.04803, 0.04803, 0.04803", \
+            "0.07919, 0.07919, 0.07919, 0.07919, 0.07919", \
+            "0.1222, 0.1222, 0.1222, 0.1222, 0.1222", \
+            "0.2048, 0.2048, 0.2048, 0.2048, 0.2048", \
+            "0.2613, 0.2613, 0.2613, 0.2613, 0.2613" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02667, 0.02667, 0.02667, 0.02667, 0.02667", \
-            "0.04427, 0.04427, 0.04427, 0.04427, 0.04427", \
-            "0.08354, 0.08354, 0.08354, 0.08354, 0.08354", \
-            "0.2017, 0.2017, 0.2017, 0.2017, 0.2017", \
-            "0.324, 0.324, 0.324, 0.324, 0.324" \
+            "0.02672, 0.02672, 0.02672, 0.02672, 0.02672", \
+            "0.04415, 0.04415, 0.04415, 0.04415, 0.04415", \
+            "0.08328, 0.08328, 0.08328, 0.08328, 0.08328", \
+            "0.2013, 0.2013, 0.2013, 0.2013, 0.2013", \
+            "0.3236, 0.3236, 0.3236, 0.3236, 0.3236" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02664, 0.02664, 0.02664, 0.02664, 0.02664", \
-            "0.02784, 0.02784, 0.02784, 0.02784, 0.02784", \
-            "0.03638, 0.03638, 0.03638, 0.03638, 0.03638", \
-            "0.0794, 0.0794, 0.0794, 0.0794, 0.0794", \
+            "0.02654, 0.02654, 0.02654, 0.02654, 0.02654", \
+            "0.02806, 0.02806, 0.02806, 0.02806, 0.02806", \
+            "0.03641, 0.03641, 0.03641, 0.03641, 0.03641", \
+            "0.07942, 0.07942, 0.07942, 0.07942, 0.07942", \
             "0.137, 0.137, 0.137, 0.137, 0.137" \
           );
         }
@@ -213,10 +213,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03057, 0.03057, 0.03057, 0.03057, 0.03057", \
-            "0.08238, 0.08238, 0.08238, 0.08238, 0.08238", \
-            "0.2446, 0.2446, 0.2446, 0.2446, 0.2446", \
-            "0.9049, 0.9049, 0.9049, 0.9049, 0.9049", \
+            "0.03069, 0.03069, 0.03069, 0.03069, 0.03069", \
+            "0.08251, 0.08251, 0.08251, 0.08251, 0.08251", \
+            "0.2443, 0.2443, 0.2443, 0.2443, 0.2443", \
+            "0.9045, 0.9045, 0.9045, 0.9045, 0.9045", \
             "1.785, 1.785, 1.785, 1.785, 1.785" \
           );
         }
@@ -227,22 +227,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01343, 0.01487, 0.01559, 0.01552, 0.01607", \
-            "0.01243, 0.0134, 0.01447, 0.01458, 0.01472", \
-            "0.0132, 0.0137, 0.01475, 0.01528, 0.01564", \
-            "0.02117, 0.02101, 0.02146, 0.02228, 0.02284", \
-            "0.03381, 0.03299, 0.03292, 0.03344, 0.03402" \
+            "0.01419, 0.01543, 0.01639, 0.01668, 0.01696", \
+            "0.0137, 0.01455, 0.01563, 0.01599, 0.01617", \
+            "0.01398, 0.01435, 0.01531, 0.01618, 0.01658", \
+            "0.01838, 0.01786, 0.01807, 0.01877, 0.01935", \
+            "0.02572, 0.02407, 0.02359, 0.02393, 0.02447" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02685, 0.02801, 0.02869, 0.02468, 0.02801", \
-            "0.02577, 0.02691, 0.02789, 0.02816, 0.02796", \
-            "0.02669, 0.02733, 0.02851, 0.02896, 0.02912", \
-            "0.03491, 0.03464, 0.0353, 0.03615, 0.03652", \
-            "0.04781, 0.04665, 0.04666, 0.04735, 0.0479" \
+            "0.0206, 0.02174, 0.02268, 0.02229, 0.02247", \
+            "0.02006, 0.02106, 0.02211, 0.02264, 0.02228", \
+            "0.02046, 0.02089, 0.02196, 0.02289, 0.02304", \
+            "0.02542, 0.02451, 0.02481, 0.02559, 0.02604", \
+            "0.03312, 0.03091, 0.03028, 0.03077, 0.03127" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03352, 0.03314, 0.03319, 0.0334, 0.03333", \
-            "0.0331, 0.03308, 0.03323, 0.03336, 0.03337", \
-            "0.03371, 0.03371, 0.03362, 0.03371, 0.03371", \
+            "0.03351, 0.03329, 0.03329, 0.0335, 0.03339", \
+            "0.03303, 0.03303, 0.03318, 0.03332, 0.03333", \
+            "0.03374, 0.03371, 0.03364, 0.0337, 0.0337", \
             "0.03754, 0.03752, 0.03752, 0.03755, 0.03755", \
-            "0.04337, 0.04335, 0.04332, 0.0433, 0.04331" \
+            "0.04338, 0.04335, 0.0433, 0.04331, 0.0433" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03297, 0.03279, 0.03314, 0.03305, 0.03198", \
-            "0.0326, 0.03256, 0.03241, 0.0325, 0.0325", \
-            "0.03313, 0.03314, 0.03317, 0.033, 0.03299", \
-            "0.03691, 0.03692, 0.03693, 0.03692, 0.03692", \
-            "0.04262, 0.04263, 0.04264, 0.0427, 0.04268" \
+            "0.03297, 0.0328, 0.03308, 0.033, 0.03207", \
+            "0.03253, 0.0325, 0.0324, 0.03249, 0.03249", \
+            "0.03314, 0.03314, 0.03314, 0.03304, 0.03303", \
+            "0.03691, 0.03691, 0.03692, 0.03691, 0.03691", \
+            "0.04263, 0.04262, 0.04266, 0.04267, 0.04269" \
           );
         }
       }
@@ -275,17 +275,17 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.009329;
-      rise_capacitance : 0.009328;
-      rise_capacitance_range (0.009328, 0.009329);
-      fall_capacitance : 0.00933;
-      fall_capacitance_range (0.00933, 0.00933);
+      capacitance : 0.004578;
+      rise_capacitance : 0.004578;
+      rise_capacitance_range (0.004578, 0.004578);
+      fall_capacitance : 0.004578;
+      fall_capacitance_range (0.004578, 0.004579);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000204");
+          values ("0.001169");
         }
         fall_power (scalar) {
-          values ("0.01718");
+          values ("0.01155");
         }
       }
     }

@@ -50,22 +50,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tinv_16) {
-    area : 67.1328;
-    cell_leakage_power : 1473;
+    area : 56.2464;
+    cell_leakage_power : 1214;
     leakage_power () {
-      value : 2355;
+      value : 1890;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1526;
+      value : 1096;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1899;
+      value : 1763;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 113.2;
+      value : 108;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03018, 0.04951, 0.1164, 0.2915, 0.6838", \
-            "0.04112, 0.06375, 0.1324, 0.3082, 0.7009", \
-            "0.05616, 0.08672, 0.1705, 0.3523, 0.7446", \
-            "0.08685, 0.1374, 0.2632, 0.4976, 0.926", \
-            "0.1074, 0.1746, 0.3396, 0.6303, 1.121" \
+            "0.03106, 0.05283, 0.1288, 0.3279, 0.7758", \
+            "0.04514, 0.07066, 0.1478, 0.3477, 0.7957", \
+            "0.06413, 0.1007, 0.1973, 0.4018, 0.8497", \
+            "0.1011, 0.1626, 0.3133, 0.5878, 1.071", \
+            "0.1261, 0.208, 0.407, 0.7528, 1.323" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02082, 0.04558, 0.1394, 0.3907, 0.9562", \
-            "0.02861, 0.0521, 0.1405, 0.391, 0.9563", \
-            "0.05068, 0.07669, 0.1644, 0.3979, 0.9563", \
-            "0.1117, 0.1533, 0.2623, 0.5001, 1.011", \
-            "0.175, 0.2319, 0.3703, 0.6334, 1.155" \
+            "0.02242, 0.05059, 0.157, 0.4418, 1.083", \
+            "0.03119, 0.05649, 0.1574, 0.4422, 1.083", \
+            "0.05613, 0.08564, 0.1819, 0.4463, 1.083", \
+            "0.122, 0.17, 0.2946, 0.5598, 1.13", \
+            "0.1887, 0.2544, 0.4138, 0.7136, 1.29" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03322, 0.04839, 0.09772, 0.2245, 0.51", \
-            "0.04134, 0.05947, 0.1117, 0.2401, 0.5251", \
-            "0.05473, 0.08259, 0.1519, 0.2907, 0.5766", \
-            "0.08467, 0.1325, 0.2479, 0.4468, 0.7815", \
-            "0.1063, 0.1702, 0.3247, 0.5853, 0.9909" \
+            "0.03346, 0.05001, 0.1051, 0.248, 0.5698", \
+            "0.04483, 0.06501, 0.1227, 0.2667, 0.5885", \
+            "0.0635, 0.09611, 0.1752, 0.329, 0.6513", \
+            "0.1013, 0.1592, 0.2965, 0.5274, 0.9034", \
+            "0.1292, 0.207, 0.3928, 0.7006, 1.169" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01832, 0.03613, 0.1015, 0.2763, 0.6697", \
-            "0.02274, 0.04116, 0.1032, 0.2768, 0.6697", \
-            "0.04431, 0.06486, 0.1271, 0.2867, 0.6698", \
-            "0.1131, 0.1494, 0.2321, 0.395, 0.7396", \
-            "0.1846, 0.2368, 0.3507, 0.5399, 0.8924" \
+            "0.01911, 0.03899, 0.1125, 0.309, 0.7508", \
+            "0.02415, 0.044, 0.1137, 0.3096, 0.7508", \
+            "0.04785, 0.07136, 0.1398, 0.3169, 0.7508", \
+            "0.1199, 0.1621, 0.2567, 0.4391, 0.8166", \
+            "0.193, 0.2535, 0.3848, 0.6004, 0.9917" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01737, 0.03464, 0.1009, 0.275, 0.6666", \
-            "0.02911, 0.06099, 0.1299, 0.3036, 0.6951", \
-            "0.01907, 0.08618, 0.2081, 0.3913, 0.7825", \
-            "-0.1407, 0.02188, 0.3058, 0.6678, 1.131", \
-            "-0.4404, -0.1739, 0.2714, 0.8271, 1.513" \
+            "0.01842, 0.03786, 0.1127, 0.3112, 0.7577", \
+            "0.03069, 0.06395, 0.1407, 0.3389, 0.7852", \
+            "0.02139, 0.09032, 0.2187, 0.4235, 0.8697", \
+            "-0.137, 0.02931, 0.3206, 0.7037, 1.207", \
+            "-0.4359, -0.1644, 0.289, 0.8712, 1.598" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01253, 0.04078, 0.1381, 0.3907, 0.9563", \
-            "0.02956, 0.05542, 0.1393, 0.3911, 0.9563", \
-            "0.06558, 0.1114, 0.1885, 0.3981, 0.9562", \
-            "0.1814, 0.2594, 0.409, 0.6245, 1.039", \
-            "0.3092, 0.4223, 0.6384, 0.9325, 1.35" \
+            "0.01386, 0.04509, 0.1559, 0.4418, 1.083", \
+            "0.03057, 0.05827, 0.1563, 0.4423, 1.083", \
+            "0.0669, 0.1135, 0.2022, 0.4464, 1.083", \
+            "0.184, 0.2632, 0.4226, 0.6613, 1.149", \
+            "0.3126, 0.4294, 0.6529, 0.9759, 1.44" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04202, 0.05811, 0.1074, 0.2343, 0.5195", \
-            "0.06918, 0.08627, 0.1357, 0.2629, 0.5473", \
-            "0.1069, 0.1289, 0.1807, 0.308, 0.5924", \
-            "0.1644, 0.2005, 0.2645, 0.3937, 0.6783", \
-            "0.1967, 0.246, 0.3269, 0.464, 0.7528" \
+            "0.04189, 0.05941, 0.1145, 0.2574, 0.5792", \
+            "0.069, 0.08742, 0.1425, 0.2855, 0.6067", \
+            "0.1067, 0.1301, 0.187, 0.3301, 0.6509", \
+            "0.1638, 0.2016, 0.27, 0.4144, 0.735", \
+            "0.1956, 0.2472, 0.3322, 0.4835, 0.808" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04077, 0.03881, 0.1017, 0.2763, 0.6698", \
-            "0.02772, 0.03993, 0.1022, 0.2769, 0.6697", \
-            "0.03645, 0.04708, 0.1042, 0.2767, 0.6698", \
-            "0.06526, 0.07524, 0.1208, 0.2818, 0.6706", \
-            "0.09388, 0.1046, 0.1473, 0.2976, 0.6789" \
+            "0.04255, 0.04156, 0.1126, 0.3089, 0.7509", \
+            "0.02966, 0.0426, 0.1131, 0.3091, 0.7509", \
+            "0.03789, 0.04932, 0.1144, 0.3088, 0.7508", \
+            "0.06718, 0.07721, 0.1294, 0.313, 0.7512", \
+            "0.09657, 0.1069, 0.1548, 0.3279, 0.7584" \
           );
         }
       }
@@ -180,44 +180,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02691, 0.02691, 0.02691, 0.02691, 0.02691", \
-            "0.04979, 0.04979, 0.04979, 0.04979, 0.04979", \
-            "0.08302, 0.08302, 0.08302, 0.08302, 0.08302", \
-            "0.1398, 0.1398, 0.1398, 0.1398, 0.1398", \
-            "0.1782, 0.1782, 0.1782, 0.1782, 0.1782" \
+            "0.02737, 0.02737, 0.02737, 0.02737, 0.02737", \
+            "0.0499, 0.0499, 0.0499, 0.0499, 0.0499", \
+            "0.08303, 0.08303, 0.08303, 0.08303, 0.08303", \
+            "0.14, 0.14, 0.14, 0.14, 0.14", \
+            "0.1789, 0.1789, 0.1789, 0.1789, 0.1789" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01549, 0.01549, 0.01549, 0.01549, 0.01549", \
-            "0.03674, 0.03674, 0.03674, 0.03674, 0.03674", \
-            "0.08768, 0.08768, 0.08768, 0.08768, 0.08768", \
-            "0.2388, 0.2388, 0.2388, 0.2388, 0.2388", \
-            "0.4091, 0.4091, 0.4091, 0.4091, 0.4091" \
+            "0.01591, 0.01591, 0.01591, 0.01591, 0.01591", \
+            "0.03666, 0.03666, 0.03666, 0.03666, 0.03666", \
+            "0.08672, 0.08672, 0.08672, 0.08672, 0.08672", \
+            "0.2346, 0.2346, 0.2346, 0.2346, 0.2346", \
+            "0.4008, 0.4008, 0.4008, 0.4008, 0.4008" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.005373, 0.005373, 0.005373, 0.005373, 0.005373", \
-            "0.005912, 0.005912, 0.005912, 0.005912, 0.005912", \
-            "0.01182, 0.01182, 0.01182, 0.01182, 0.01182", \
-            "0.04575, 0.04575, 0.04575, 0.04575, 0.04575", \
-            "0.09306, 0.09306, 0.09306, 0.09306, 0.09306" \
+            "0.005767, 0.005767, 0.005767, 0.005767, 0.005767", \
+            "0.006955, 0.006955, 0.006955, 0.006955, 0.006955", \
+            "0.01496, 0.01496, 0.01496, 0.01496, 0.01496", \
+            "0.05863, 0.05863, 0.05863, 0.05863, 0.05863", \
+            "0.1198, 0.1198, 0.1198, 0.1198, 0.1198" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01629, 0.01629, 0.01629, 0.01629, 0.01629", \
-            "0.07462, 0.07462, 0.07462, 0.07462, 0.07462", \
-            "0.2536, 0.2536, 0.2536, 0.2536, 0.2536", \
-            "0.9809, 0.9809, 0.9809, 0.9809, 0.9809", \
-            "1.952, 1.952, 1.952, 1.952, 1.952" \
+            "0.01617, 0.01617, 0.01617, 0.01617, 0.01617", \
+            "0.07482, 0.07482, 0.07482, 0.07482, 0.07482", \
+            "0.2547, 0.2547, 0.2547, 0.2547, 0.2547", \
+            "0.9876, 0.9876, 0.9876, 0.9876, 0.9876", \
+            "1.967, 1.967, 1.967, 1.967, 1.967" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1397, 0.1416, 0.142, 0.1446, 0.1608", \
-            "0.1369, 0.1373, 0.1398, 0.1458, 0.1475", \
-            "0.1704, 0.1639, 0.1544, 0.15, 0.1468", \
-            "0.3608, 0.3438, 0.3033, 0.2512, 0.2098", \
-            "0.6235, 0.6024, 0.5456, 0.4547, 0.3572" \
+            "0.1073, 0.1087, 0.1114, 0.1144, 0.09484", \
+            "0.1043, 0.1058, 0.1072, 0.1116, 0.1132", \
+            "0.1274, 0.1221, 0.1158, 0.1127, 0.1122", \
+            "0.2609, 0.2466, 0.2135, 0.1764, 0.1493", \
+            "0.4482, 0.4291, 0.3807, 0.3096, 0.2412" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "-0.01679, -0.01371, -0.0116, -0.01144, -0.00972", \
-            "-0.01852, -0.01726, -0.01504, -0.01271, -0.01131", \
-            "0.009442, 0.003144, -0.004408, -0.007933, -0.00966", \
-            "0.1971, 0.1777, 0.133, 0.08123, 0.04348", \
-            "0.4596, 0.4346, 0.3692, 0.2714, 0.1748" \
+            "-0.002081, 0.0005074, 0.0003638, 0.001603, 0.003402", \
+            "-0.003839, -0.003015, -0.0006434, 0.001605, 0.002223", \
+            "0.01397, 0.009645, 0.004975, 0.003442, 0.002717", \
+            "0.1454, 0.129, 0.09375, 0.05777, 0.0338", \
+            "0.3318, 0.31, 0.2556, 0.1808, 0.115" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.07541, 0.07565, 0.07519, 0.07663, 0.07628", \
-            "0.07494, 0.0755, 0.07631, 0.07721, 0.07744", \
-            "0.08212, 0.08135, 0.08111, 0.08098, 0.0812", \
-            "0.1116, 0.1084, 0.1063, 0.1057, 0.1059", \
-            "0.1477, 0.1455, 0.142, 0.1405, 0.1398" \
+            "0.07057, 0.07065, 0.06912, 0.07157, 0.07109", \
+            "0.07036, 0.07074, 0.07102, 0.0718, 0.07214", \
+            "0.07709, 0.07632, 0.07617, 0.07573, 0.0759", \
+            "0.1065, 0.1032, 0.1011, 0.1006, 0.1006", \
+            "0.1426, 0.1402, 0.1367, 0.1351, 0.1344" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06052, 0.06089, 0.06028, 0.06075, 0.06081", \
-            "0.06024, 0.06062, 0.06106, 0.06066, 0.06096", \
-            "0.06472, 0.06518, 0.06565, 0.06574, 0.06623", \
-            "0.0878, 0.0884, 0.08906, 0.08954, 0.08981", \
-            "0.1212, 0.1219, 0.1227, 0.1233, 0.1236" \
+            "0.0591, 0.05937, 0.05888, 0.0592, 0.05949", \
+            "0.05889, 0.05935, 0.05989, 0.05922, 0.05942", \
+            "0.06327, 0.06379, 0.06418, 0.0645, 0.06475", \
+            "0.08641, 0.08704, 0.08766, 0.08805, 0.08829", \
+            "0.1198, 0.1205, 0.1213, 0.1218, 0.1222" \
           );
         }
       }
@@ -275,28 +275,28 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.07711;
-      rise_capacitance : 0.07808;
-      rise_capacitance_range (0.06846, 0.0877);
-      fall_capacitance : 0.07615;
-      fall_capacitance_range (0.0663, 0.08599);
+      capacitance : 0.05409;
+      rise_capacitance : 0.05474;
+      rise_capacitance_range (0.048, 0.06149);
+      fall_capacitance : 0.05343;
+      fall_capacitance_range (0.04658, 0.06028);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.05978");
+          values ("-0.04159");
         }
         fall_power (scalar) {
-          values ("0.06083");
+          values ("0.04222");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02418;
-      rise_capacitance : 0.02418;
-      rise_capacitance_range (0.02098, 0.02737);
-      fall_capacitance : 0.02418;
-      fall_capacitance_range (0.02098, 0.02738);
+      capacitance : 0.02405;
+      rise_capacitance : 0.02405;
+      rise_capacitance_range (0.02072, 0.02737);
+      fall_capacitance : 0.02405;
+      fall_capacitance_range (0.02073, 0.02737);
     }
   }
 }

@@ -50,22 +50,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tinv_16) {
-    area : 67.1328;
-    cell_leakage_power : 4393;
+    area : 56.2464;
+    cell_leakage_power : 3549;
     leakage_power () {
-      value : 3105;
+      value : 2302;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1666;
+      value : 1518;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 10600;
+      value : 8212;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 2201;
+      value : 2165;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06621, 0.1136, 0.2788, 0.7146, 1.693", \
-            "0.09225, 0.1395, 0.3061, 0.7436, 1.723", \
-            "0.1323, 0.1934, 0.3691, 0.807, 1.787", \
-            "0.1994, 0.3051, 0.5614, 1.05, 2.032", \
-            "0.2482, 0.3909, 0.7296, 1.323, 2.359" \
+            "0.06782, 0.1214, 0.3098, 0.8081, 1.928", \
+            "0.09575, 0.1493, 0.3395, 0.8384, 1.958", \
+            "0.1453, 0.2144, 0.4107, 0.9108, 2.031", \
+            "0.2295, 0.3553, 0.6494, 1.193, 2.314", \
+            "0.2895, 0.4616, 0.86, 1.532, 2.691" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04686, 0.107, 0.335, 0.9446, 2.316", \
-            "0.0491, 0.1069, 0.3353, 0.9447, 2.316", \
-            "0.0721, 0.1302, 0.3407, 0.9447, 2.316", \
-            "0.1587, 0.2335, 0.4509, 0.9907, 2.317", \
-            "0.243, 0.3446, 0.5997, 1.146, 2.38" \
+            "0.05065, 0.1191, 0.378, 1.07, 2.627", \
+            "0.05231, 0.1191, 0.3784, 1.07, 2.627", \
+            "0.07969, 0.1421, 0.3812, 1.07, 2.627", \
+            "0.1781, 0.2625, 0.5, 1.105, 2.627", \
+            "0.2727, 0.3893, 0.6734, 1.265, 2.669" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.07193, 0.1073, 0.2258, 0.5346, 1.23", \
-            "0.09164, 0.1283, 0.2486, 0.5589, 1.254", \
-            "0.1288, 0.1779, 0.3109, 0.6231, 1.319", \
-            "0.2055, 0.3013, 0.517, 0.8941, 1.598", \
-            "0.2651, 0.3981, 0.7011, 1.186, 1.97" \
+            "0.07149, 0.1101, 0.2421, 0.5889, 1.368", \
+            "0.09365, 0.1336, 0.2677, 0.6146, 1.394", \
+            "0.1407, 0.1957, 0.3409, 0.6902, 1.47", \
+            "0.2354, 0.3477, 0.5932, 1.007, 1.792", \
+            "0.306, 0.465, 0.8179, 1.364, 2.22" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04109, 0.08302, 0.2374, 0.6501, 1.578", \
-            "0.04251, 0.08326, 0.2377, 0.6501, 1.578", \
-            "0.05795, 0.1027, 0.2462, 0.6501, 1.578", \
-            "0.1415, 0.2035, 0.3575, 0.7126, 1.585", \
-            "0.2284, 0.3182, 0.5095, 0.8769, 1.674" \
+            "0.04274, 0.08931, 0.262, 0.7235, 1.761", \
+            "0.0437, 0.08944, 0.2622, 0.7236, 1.761", \
+            "0.06299, 0.1109, 0.2687, 0.7236, 1.761", \
+            "0.1562, 0.2263, 0.394, 0.7788, 1.763", \
+            "0.2527, 0.3548, 0.5677, 0.9617, 1.84" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.0322, 0.07215, 0.228, 0.6349, 1.549", \
-            "0.06165, 0.1051, 0.2604, 0.6675, 1.582", \
-            "0.09821, 0.187, 0.3599, 0.7668, 1.681", \
-            "0.088, 0.3043, 0.6785, 1.163, 2.077", \
-            "-0.03579, 0.3076, 0.9042, 1.632, 2.605" \
+            "0.03507, 0.08041, 0.2562, 0.721, 1.765", \
+            "0.06445, 0.1122, 0.2876, 0.7525, 1.797", \
+            "0.1019, 0.1941, 0.3841, 0.8487, 1.893", \
+            "0.09327, 0.3134, 0.7042, 1.233, 2.276", \
+            "-0.02937, 0.3204, 0.9337, 1.706, 2.788" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02735, 0.09741, 0.3318, 0.9448, 2.316", \
-            "0.04132, 0.1007, 0.332, 0.9447, 2.316", \
-            "0.09034, 0.1591, 0.3451, 0.9448, 2.316", \
-            "0.237, 0.3791, 0.5862, 1.033, 2.316", \
-            "0.4104, 0.6132, 0.9045, 1.347, 2.422" \
+            "0.0311, 0.1079, 0.3753, 1.07, 2.627", \
+            "0.04355, 0.1102, 0.3751, 1.07, 2.627", \
+            "0.09269, 0.1654, 0.3851, 1.07, 2.627", \
+            "0.2404, 0.3829, 0.6184, 1.143, 2.627", \
+            "0.415, 0.6139, 0.9373, 1.439, 2.707" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.09439, 0.1308, 0.2482, 0.552, 1.235", \
-            "0.1281, 0.1654, 0.2826, 0.5868, 1.269", \
-            "0.2133, 0.2542, 0.3721, 0.6761, 1.358", \
-            "0.3686, 0.4289, 0.5557, 0.8592, 1.54", \
-            "0.4728, 0.553, 0.697, 0.9996, 1.68" \
+            "0.09411, 0.1337, 0.2641, 0.6049, 1.37", \
+            "0.1279, 0.1683, 0.2984, 0.6392, 1.405", \
+            "0.213, 0.2567, 0.3872, 0.7277, 1.493", \
+            "0.3678, 0.4312, 0.5688, 0.9081, 1.671", \
+            "0.4714, 0.5553, 0.7085, 1.046, 1.809" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1035, 0.0882, 0.2378, 0.6501, 1.578", \
-            "0.05887, 0.08784, 0.2382, 0.6502, 1.578", \
-            "0.0637, 0.0935, 0.2389, 0.6502, 1.578", \
-            "0.1075, 0.1293, 0.2517, 0.6524, 1.578", \
-            "0.1533, 0.174, 0.2772, 0.6581, 1.58" \
+            "0.1051, 0.09411, 0.2623, 0.7236, 1.761", \
+            "0.07439, 0.09412, 0.2625, 0.7237, 1.761", \
+            "0.0672, 0.09906, 0.2631, 0.7236, 1.761", \
+            "0.1109, 0.1337, 0.2736, 0.7245, 1.76", \
+            "0.1573, 0.1782, 0.2969, 0.7293, 1.762" \
           );
         }
       }
@@ -180,44 +180,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.05049, 0.05049, 0.05049, 0.05049, 0.05049", \
-            "0.08493, 0.08493, 0.08493, 0.08493, 0.08493", \
-            "0.1454, 0.1454, 0.1454, 0.1454, 0.1454", \
-            "0.2621, 0.2621, 0.2621, 0.2621, 0.2621", \
-            "0.3412, 0.3412, 0.3412, 0.3412, 0.3412" \
+            "0.05156, 0.05156, 0.05156, 0.05156, 0.05156", \
+            "0.08701, 0.08701, 0.08701, 0.08701, 0.08701", \
+            "0.1456, 0.1456, 0.1456, 0.1456, 0.1456", \
+            "0.2624, 0.2624, 0.2624, 0.2624, 0.2624", \
+            "0.342, 0.342, 0.342, 0.342, 0.342" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02839, 0.02839, 0.02839, 0.02839, 0.02839", \
-            "0.04924, 0.04924, 0.04924, 0.04924, 0.04924", \
-            "0.1106, 0.1106, 0.1106, 0.1106, 0.1106", \
-            "0.2997, 0.2997, 0.2997, 0.2997, 0.2997", \
-            "0.497, 0.497, 0.497, 0.497, 0.497" \
+            "0.029, 0.029, 0.029, 0.029, 0.029", \
+            "0.05126, 0.05126, 0.05126, 0.05126, 0.05126", \
+            "0.1103, 0.1103, 0.1103, 0.1103, 0.1103", \
+            "0.2962, 0.2962, 0.2962, 0.2962, 0.2962", \
+            "0.4894, 0.4894, 0.4894, 0.4894, 0.4894" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01545, 0.01545, 0.01545, 0.01545, 0.01545", \
-            "0.00666, 0.00666, 0.00666, 0.00666, 0.00666", \
-            "-0.006787, -0.006787, -0.006787, -0.006787, -0.006787", \
-            "-0.05162, -0.05162, -0.05162, -0.05162, -0.05162", \
-            "-0.108, -0.108, -0.108, -0.108, -0.108" \
+            "0.01551, 0.01551, 0.01551, 0.01551, 0.01551", \
+            "0.008709, 0.008709, 0.008709, 0.008709, 0.008709", \
+            "-0.001894, -0.001894, -0.001894, -0.001894, -0.001894", \
+            "-0.03484, -0.03484, -0.03484, -0.03484, -0.03484", \
+            "-0.07473, -0.07473, -0.07473, -0.07473, -0.07473" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02404, 0.02404, 0.02404, 0.02404, 0.02404", \
-            "0.07489, 0.07489, 0.07489, 0.07489, 0.07489", \
-            "0.2384, 0.2384, 0.2384, 0.2384, 0.2384", \
-            "0.9024, 0.9024, 0.9024, 0.9024, 0.9024", \
-            "1.791, 1.791, 1.791, 1.791, 1.791" \
+            "0.02327, 0.02327, 0.02327, 0.02327, 0.02327", \
+            "0.07574, 0.07574, 0.07574, 0.07574, 0.07574", \
+            "0.2409, 0.2409, 0.2409, 0.2409, 0.2409", \
+            "0.9131, 0.9131, 0.9131, 0.9131, 0.9131", \
+            "1.813, 1.813, 1.813, 1.813, 1.813" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.08531, 0.08711, 0.08749, 0.1353, 0.09017", \
-            "0.08231, 0.084, 0.08622, 0.08952, 0.08084", \
-            "0.08135, 0.08297, 0.08529, 0.08739, 0.08729", \
-            "0.09754, 0.09453, 0.09122, 0.08997, 0.08939", \
-            "0.1307, 0.124, 0.1118, 0.1018, 0.09588" \
+            "0.06554, 0.06709, 0.06789, 0.01615, -0.07888", \
+            "0.06312, 0.06485, 0.06674, 0.06839, 0.06159", \
+            "0.0627, 0.06398, 0.06615, 0.06754, 0.06647", \
+            "0.07309, 0.07081, 0.06894, 0.06857, 0.06925", \
+            "0.09605, 0.09049, 0.0816, 0.07534, 0.07245" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "-0.005996, -0.003844, -0.003565, -0.002989, -0.002056", \
-            "-0.008993, -0.007148, -0.005252, -0.00468, -0.004169", \
-            "-0.009576, -0.008752, -0.00696, -0.005474, -0.004647", \
-            "0.005088, 0.0024, -0.001102, -0.002965, -0.003547", \
-            "0.03775, 0.03128, 0.01954, 0.00939, 0.003318" \
+            "0.001787, 0.003324, 0.003582, 0.00423, 0.004645", \
+            "-0.0003586, 0.0009767, 0.002081, 0.002896, 0.003281", \
+            "-0.001069, -0.0003027, 0.0012, 0.002392, 0.003021", \
+            "0.008336, 0.006423, 0.004289, 0.003468, 0.003414", \
+            "0.03075, 0.02557, 0.0171, 0.01062, 0.00718" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04701, 0.04803, 0.04843, 0.04863, 0.04917", \
-            "0.04562, 0.04696, 0.04762, 0.04837, 0.04894", \
-            "0.04644, 0.04714, 0.04795, 0.04841, 0.04888", \
-            "0.05068, 0.05042, 0.05041, 0.05093, 0.05148", \
-            "0.0566, 0.05563, 0.0552, 0.05517, 0.05556" \
+            "0.04416, 0.04482, 0.04518, 0.04532, 0.04574", \
+            "0.04316, 0.04381, 0.04438, 0.04495, 0.04537", \
+            "0.04363, 0.04411, 0.04464, 0.04494, 0.04529", \
+            "0.04754, 0.04721, 0.04718, 0.04759, 0.04798", \
+            "0.05329, 0.05228, 0.05176, 0.05177, 0.05204" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03914, 0.04024, 0.04013, 0.0401, 0.04016", \
-            "0.03869, 0.03893, 0.03905, 0.03917, 0.03946", \
-            "0.03864, 0.039, 0.03944, 0.03992, 0.04023", \
-            "0.04086, 0.04124, 0.04173, 0.04213, 0.04241", \
-            "0.04496, 0.04529, 0.04572, 0.04616, 0.04649" \
+            "0.03817, 0.03901, 0.03801, 0.03883, 0.03887", \
+            "0.03761, 0.03778, 0.03789, 0.03796, 0.03818", \
+            "0.03764, 0.03794, 0.03839, 0.03874, 0.03899", \
+            "0.03982, 0.04018, 0.04061, 0.04093, 0.04115", \
+            "0.04388, 0.04421, 0.0446, 0.04497, 0.04523" \
           );
         }
       }
@@ -275,28 +275,28 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.06844;
-      rise_capacitance : 0.06947;
-      rise_capacitance_range (0.06061, 0.07834);
-      fall_capacitance : 0.0674;
-      fall_capacitance_range (0.05835, 0.07645);
+      capacitance : 0.04805;
+      rise_capacitance : 0.04876;
+      rise_capacitance_range (0.04252, 0.05499);
+      fall_capacitance : 0.04733;
+      fall_capacitance_range (0.04102, 0.05365);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.03499");
+          values ("-0.02429");
         }
         fall_power (scalar) {
-          values ("0.03586");
+          values ("0.02486");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02226;
-      rise_capacitance : 0.02225;
-      rise_capacitance_range (0.01995, 0.02455);
-      fall_capacitance : 0.02226;
-      fall_capacitance_range (0.01996, 0.02456);
+      capacitance : 0.02214;
+      rise_capacitance : 0.02214;
+      rise_capacitance_range (0.01973, 0.02454);
+      fall_capacitance : 0.02214;
+      fall_capacitance_range (0.01973, 0.02455);
     }
   }
 }

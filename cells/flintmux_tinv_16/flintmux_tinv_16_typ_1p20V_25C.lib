@@ -50,22 +50,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tinv_16) {
-    area : 67.1328;
-    cell_leakage_power : 819.4;
+    area : 56.2464;
+    cell_leakage_power : 649.8;
     leakage_power () {
-      value : 1125;
+      value : 877;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 636.7;
+      value : 488.7;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1258;
+      value : 989.7;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 258;
+      value : 243.9;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04477, 0.07515, 0.1807, 0.4578, 1.081", \
-            "0.06372, 0.09605, 0.2025, 0.4812, 1.105", \
-            "0.08811, 0.1324, 0.255, 0.5347, 1.158", \
-            "0.1343, 0.2084, 0.3912, 0.7355, 1.375", \
-            "0.1686, 0.2678, 0.5078, 0.9301, 1.653" \
+            "0.04587, 0.08018, 0.2003, 0.5165, 1.228", \
+            "0.06786, 0.1035, 0.2246, 0.5422, 1.254", \
+            "0.09898, 0.1505, 0.2875, 0.6056, 1.318", \
+            "0.1552, 0.2449, 0.4608, 0.8516, 1.573", \
+            "0.1968, 0.3174, 0.6047, 1.097, 1.911" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.0313, 0.06999, 0.217, 0.6104, 1.496", \
-            "0.03754, 0.07273, 0.2171, 0.6107, 1.496", \
-            "0.05925, 0.09817, 0.2321, 0.6111, 1.496", \
-            "0.1288, 0.1849, 0.3393, 0.6939, 1.516", \
-            "0.1953, 0.2712, 0.4602, 0.8436, 1.629" \
+            "0.03376, 0.07783, 0.2447, 0.6911, 1.696", \
+            "0.0397, 0.07974, 0.2448, 0.6912, 1.696", \
+            "0.06632, 0.1092, 0.2571, 0.6913, 1.696", \
+            "0.1444, 0.2091, 0.3821, 0.7691, 1.707", \
+            "0.2178, 0.3063, 0.5223, 0.9461, 1.815" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04759, 0.06961, 0.1416, 0.3275, 0.7458", \
-            "0.06159, 0.08609, 0.1596, 0.3477, 0.7661", \
-            "0.08598, 0.1222, 0.2142, 0.4069, 0.8262", \
-            "0.1325, 0.2012, 0.3603, 0.6271, 1.081", \
-            "0.1698, 0.2631, 0.4815, 0.8355, 1.381" \
+            "0.0475, 0.07144, 0.1516, 0.3598, 0.8301", \
+            "0.06457, 0.09096, 0.1725, 0.3829, 0.8528", \
+            "0.09661, 0.1382, 0.2402, 0.454, 0.9247", \
+            "0.1546, 0.2368, 0.4223, 0.7232, 1.222", \
+            "0.2001, 0.3127, 0.5716, 0.9811, 1.591" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02622, 0.05172, 0.1452, 0.3956, 0.9587", \
-            "0.02962, 0.05421, 0.1456, 0.396, 0.9587", \
-            "0.04637, 0.07573, 0.1636, 0.3987, 0.9588", \
-            "0.1205, 0.1666, 0.2732, 0.4971, 0.9962", \
-            "0.1913, 0.2589, 0.403, 0.6517, 1.138" \
+            "0.02722, 0.05557, 0.1603, 0.4406, 1.071", \
+            "0.03056, 0.05761, 0.1607, 0.4411, 1.071", \
+            "0.05119, 0.08357, 0.1777, 0.4419, 1.071", \
+            "0.1321, 0.1851, 0.3048, 0.5457, 1.1", \
+            "0.2085, 0.2869, 0.451, 0.7258, 1.247" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02371, 0.05116, 0.1561, 0.4315, 1.05", \
-            "0.0458, 0.08259, 0.1873, 0.4623, 1.081", \
-            "0.06117, 0.1405, 0.2814, 0.5567, 1.175", \
-            "-0.009026, 0.1746, 0.5043, 0.9233, 1.551", \
-            "-0.1983, 0.0983, 0.614, 1.253, 2.051" \
+            "0.02553, 0.05652, 0.1752, 0.4896, 1.196", \
+            "0.04794, 0.08692, 0.2053, 0.5195, 1.226", \
+            "0.06413, 0.1457, 0.2966, 0.611, 1.318", \
+            "-0.004422, 0.1834, 0.5248, 0.9719, 1.682", \
+            "-0.1924, 0.11, 0.6378, 1.312, 2.168" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01795, 0.06347, 0.2153, 0.6105, 1.496", \
-            "0.0344, 0.07075, 0.2153, 0.6107, 1.496", \
-            "0.07484, 0.1303, 0.2422, 0.6107, 1.496", \
-            "0.1965, 0.3084, 0.4761, 0.7546, 1.511", \
-            "0.3412, 0.4875, 0.7368, 1.089, 1.704" \
+            "0.02046, 0.07028, 0.2434, 0.6912, 1.696", \
+            "0.03611, 0.07643, 0.2435, 0.6913, 1.696", \
+            "0.0764, 0.1342, 0.2663, 0.6912, 1.696", \
+            "0.1993, 0.3101, 0.499, 0.8179, 1.703", \
+            "0.3451, 0.4901, 0.7589, 1.148, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06206, 0.08537, 0.1577, 0.3434, 0.761", \
-            "0.09439, 0.1182, 0.1902, 0.3759, 0.7931", \
-            "0.1545, 0.1834, 0.2575, 0.4434, 0.8602", \
-            "0.2526, 0.298, 0.383, 0.5688, 0.9851", \
-            "0.316, 0.3771, 0.48, 0.6692, 1.085" \
+            "0.06186, 0.08714, 0.1674, 0.3757, 0.8449", \
+            "0.09412, 0.1199, 0.1999, 0.4083, 0.8768", \
+            "0.1543, 0.185, 0.2664, 0.4748, 0.943", \
+            "0.2519, 0.2995, 0.3906, 0.5983, 1.065", \
+            "0.3148, 0.3786, 0.4869, 0.6968, 1.163" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06397, 0.05541, 0.1456, 0.3956, 0.9588", \
-            "0.03845, 0.05571, 0.1459, 0.396, 0.9587", \
-            "0.04662, 0.06284, 0.1479, 0.396, 0.9588", \
-            "0.08194, 0.09533, 0.1626, 0.3988, 0.9593", \
-            "0.117, 0.1308, 0.1899, 0.4088, 0.9621" \
+            "0.06548, 0.05909, 0.1606, 0.4407, 1.071", \
+            "0.04197, 0.05934, 0.1609, 0.441, 1.071", \
+            "0.0486, 0.06582, 0.1623, 0.441, 1.071", \
+            "0.08423, 0.09787, 0.1753, 0.4429, 1.071", \
+            "0.1199, 0.1335, 0.2006, 0.4514, 1.073" \
           );
         }
       }
@@ -180,44 +180,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03476, 0.03476, 0.03476, 0.03476, 0.03476", \
-            "0.06251, 0.06251, 0.06251, 0.06251, 0.06251", \
-            "0.1092, 0.1092, 0.1092, 0.1092, 0.1092", \
-            "0.1892, 0.1892, 0.1892, 0.1892, 0.1892", \
-            "0.2421, 0.2421, 0.2421, 0.2421, 0.2421" \
+            "0.03548, 0.03548, 0.03548, 0.03548, 0.03548", \
+            "0.06276, 0.06276, 0.06276, 0.06276, 0.06276", \
+            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
+            "0.1893, 0.1893, 0.1893, 0.1893, 0.1893", \
+            "0.2426, 0.2426, 0.2426, 0.2426, 0.2426" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01791, 0.01791, 0.01791, 0.01791, 0.01791", \
-            "0.03918, 0.03918, 0.03918, 0.03918, 0.03918", \
-            "0.09585, 0.09585, 0.09585, 0.09585, 0.09585", \
-            "0.2576, 0.2576, 0.2576, 0.2576, 0.2576", \
-            "0.4322, 0.4322, 0.4322, 0.4322, 0.4322" \
+            "0.01837, 0.01837, 0.01837, 0.01837, 0.01837", \
+            "0.03933, 0.03933, 0.03933, 0.03933, 0.03933", \
+            "0.09513, 0.09513, 0.09513, 0.09513, 0.09513", \
+            "0.2537, 0.2537, 0.2537, 0.2537, 0.2537", \
+            "0.4242, 0.4242, 0.4242, 0.4242, 0.4242" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.008626, 0.008626, 0.008626, 0.008626, 0.008626", \
-            "0.004459, 0.004459, 0.004459, 0.004459, 0.004459", \
-            "-0.0008533, -0.0008533, -0.0008533, -0.0008533, -0.0008533", \
-            "-0.0153, -0.0153, -0.0153, -0.0153, -0.0153", \
-            "-0.03067, -0.03067, -0.03067, -0.03067, -0.03067" \
+            "0.008943, 0.008943, 0.008943, 0.008943, 0.008943", \
+            "0.00608, 0.00608, 0.00608, 0.00608, 0.00608", \
+            "0.003017, 0.003017, 0.003017, 0.003017, 0.003017", \
+            "-0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129", \
+            "-0.001367, -0.001367, -0.001367, -0.001367, -0.001367" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01882, 0.01882, 0.01882, 0.01882, 0.01882", \
-            "0.0731, 0.0731, 0.0731, 0.0731, 0.0731", \
-            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
-            "0.9304, 0.9304, 0.9304, 0.9304, 0.9304", \
-            "1.85, 1.85, 1.85, 1.85, 1.85" \
+            "0.01823, 0.01823, 0.01823, 0.01823, 0.01823", \
+            "0.07381, 0.07381, 0.07381, 0.07381, 0.07381", \
+            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
+            "0.939, 0.939, 0.939, 0.939, 0.939", \
+            "1.869, 1.869, 1.869, 1.869, 1.869" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.11, 0.1117, 0.1121, 0.106, 0.1115", \
-            "0.1059, 0.1074, 0.1102, 0.1154, 0.1181", \
-            "0.1097, 0.1094, 0.1106, 0.1129, 0.1149", \
-            "0.1649, 0.1568, 0.1417, 0.1293, 0.1226", \
-            "0.2508, 0.239, 0.2109, 0.1775, 0.1518" \
+            "0.08439, 0.08574, 0.08624, 0.08836, 0.08595", \
+            "0.08156, 0.08265, 0.08582, 0.08899, 0.09063", \
+            "0.08374, 0.08349, 0.08448, 0.08702, 0.08841", \
+            "0.1214, 0.1145, 0.1037, 0.09587, 0.09206", \
+            "0.1819, 0.1713, 0.1488, 0.1254, 0.1092" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "-0.0105, -0.008019, -0.007545, -0.006546, -0.005264", \
-            "-0.0139, -0.01228, -0.00997, -0.008289, -0.007625", \
-            "-0.01103, -0.01132, -0.01055, -0.00934, -0.00851", \
-            "0.04085, 0.03237, 0.01777, 0.006314, -0.0001314", \
-            "0.1261, 0.113, 0.08365, 0.05084, 0.02713" \
+            "0.0003392, 0.002119, 0.002429, 0.002965, 0.004038", \
+            "-0.00252, -0.001032, 0.0007599, 0.002091, 0.002583", \
+            "-0.0008885, -0.0008981, 0.00003514, 0.001132, 0.001845", \
+            "0.03394, 0.02725, 0.017, 0.009939, 0.006341", \
+            "0.09388, 0.08279, 0.05986, 0.03727, 0.02234" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06017, 0.06067, 0.06116, 0.06186, 0.06205", \
-            "0.0588, 0.05983, 0.0605, 0.06095, 0.06148", \
-            "0.06092, 0.06115, 0.06161, 0.06268, 0.0633", \
-            "0.07118, 0.06987, 0.06927, 0.06942, 0.06979", \
-            "0.08499, 0.08274, 0.08129, 0.08083, 0.08083" \
+            "0.0564, 0.05659, 0.05732, 0.0574, 0.05777", \
+            "0.05527, 0.05603, 0.05713, 0.05679, 0.05717", \
+            "0.05714, 0.05727, 0.05778, 0.05858, 0.05904", \
+            "0.06717, 0.0658, 0.06515, 0.06525, 0.06546", \
+            "0.08084, 0.0785, 0.07705, 0.07651, 0.07652" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.049, 0.04954, 0.04939, 0.04953, 0.04898", \
-            "0.04824, 0.0485, 0.04876, 0.04859, 0.04882", \
-            "0.04906, 0.04949, 0.04989, 0.05018, 0.05041", \
-            "0.05587, 0.05631, 0.05682, 0.05723, 0.05749", \
-            "0.06669, 0.06714, 0.06767, 0.06814, 0.06849" \
+            "0.04782, 0.04819, 0.0477, 0.04804, 0.04759", \
+            "0.04691, 0.04729, 0.04748, 0.04726, 0.04744", \
+            "0.04787, 0.04827, 0.04863, 0.04883, 0.04902", \
+            "0.05468, 0.05513, 0.05559, 0.05592, 0.05612", \
+            "0.06546, 0.06596, 0.06646, 0.06687, 0.06714" \
           );
         }
       }
@@ -275,28 +275,28 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.07244;
-      rise_capacitance : 0.07349;
-      rise_capacitance_range (0.06416, 0.08282);
-      fall_capacitance : 0.0714;
-      fall_capacitance_range (0.06189, 0.0809);
+      capacitance : 0.05084;
+      rise_capacitance : 0.05155;
+      rise_capacitance_range (0.045, 0.0581);
+      fall_capacitance : 0.05013;
+      fall_capacitance_range (0.04351, 0.05674);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.04597");
+          values ("-0.03196");
         }
         fall_power (scalar) {
-          values ("0.04681");
+          values ("0.03246");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02319;
-      rise_capacitance : 0.02319;
-      rise_capacitance_range (0.02044, 0.02593);
-      fall_capacitance : 0.02319;
-      fall_capacitance_range (0.02045, 0.02593);
+      capacitance : 0.02306;
+      rise_capacitance : 0.02306;
+      rise_capacitance_range (0.0202, 0.02592);
+      fall_capacitance : 0.02306;
+      fall_capacitance_range (0.0202, 0.02592);
     }
   }
 }

@@ -15,28 +15,28 @@ Tri-state inverter (n_pre=0) or buffer (n_pre>=1), sectioned output stage.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 9.33 / 8.90 |
+| A | input | 4.58 / 4.37 |
 | TE_B | input | 10.72 / 10.20 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 7.20 x 3.78 um = 27.22 um2 (15 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.tristate.tristate`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 6.24 x 3.78 um = 23.59 um2 (13 CoreSites), row cell on CoreSite, taps in the rails.
+- Generator: klayout.db (`flintmux.layout.generators.tristate.tristate`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 86.8 / 85.7 | 42.7 / 29.6 | 127.4 / 124.9 |
-| TE_B -> Y | three_state_enable | 59.0 / 89.9 | 44.7 / 30.4 | 83.3 / 132.4 |
-| TE_B -> Y | three_state_disable | 60.4 / 27.1 | 33.8 / 51.4 | 85.7 / 40.7 |
+| A -> Y | combinational | 101.2 / 106.8 | 45.2 / 35.7 | 149.3 / 156.2 |
+| TE_B -> Y | three_state_enable | 60.6 / 91.7 | 46.5 / 33.5 | 86.1 / 135.1 |
+| TE_B -> Y | three_state_disable | 60.6 / 27.2 | 33.7 / 51.6 | 86.2 / 41.1 |
 
 ## Power
 
-- Leakage (mean over input states): 359.9 pW typ, 1651.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 308.1 pW typ, 1318.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -44,5 +44,5 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 27.22 | A -> Y | 86.8 / 85.7 | 9.33 |
+| flintmux_tbuf_4 | 23.59 | A -> Y | 101.2 / 106.8 | 4.58 |
 | sg13g2_ebufn_4 | 27.22 | A -> Z | 91.8 / 95.2 | 2.96 |
