@@ -172,6 +172,8 @@ def run_ngspice(deck: str, workdir: Path, name: str) -> str:
         raise FlowError("ngspice not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(need(NGSPICE_DIR / ".spiceinit", "kit .spiceinit"), workdir / ".spiceinit")
+    with open(workdir / ".spiceinit", "a") as fh:     # FLOW_NOTES: busy-waiting OpenMP threads
+        fh.write("\nset num_threads=1\n")
     (workdir / f"{name}.cir").write_text(deck)
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(KIT.parent))
     r = subprocess.run([exe, "-b", f"{name}.cir"], capture_output=True, text=True, cwd=workdir, env=env)

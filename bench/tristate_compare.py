@@ -12,8 +12,13 @@ Subjects
 
 Bench (one ngspice process per corner holding every subject and every measurement)
 ----------------------------------------------------------------------------------
-* A->Y delay: A = ideal ramp, 83.3 ps 0-100 % (= 50 ps 20-80 % slew, the kit
-  Liberty's slew), TE_B = 0, load C_L on Y (10 fF; 40 fF to show drive). 50 %-50 %.
+* A->Y delay: A = ideal ramp, 166.7 ps 0-100 % (= 100 ps 20-80 % slew, the issue-13
+  convention), TE_B = 0, load C_L on Y = the natural loads 10 / 40 / 160 fF. 50 %-50 %.
+* Goal table: area x mean delay at each cell's natural load (10 fF per unit of drive)
+  against the best kit cell of the family there, extracted vs extracted, beside the
+  Liberty figure of bench/peer_table.py.
+* Z settling: each of ours (and the A-at-Y variant) against the Z check's 50 kOhm pull,
+  watched for 40 ns (z_settle), to tell a leak path from capacitance.
 * Drive: Y held at VDD/2 by a voltage source, TE_B = 0, A static so that the cell
   pulls Y down (I_dn) or up (I_up); the current into that source. Ratio = against
   flintmux_tinv_1 (the x1 reference).
@@ -56,17 +61,17 @@ KIT = ["sg13g2_einvn_2", "sg13g2_einvn_4", "sg13g2_einvn_8",
        "sg13g2_ebufn_2", "sg13g2_ebufn_4", "sg13g2_ebufn_8"]
 PEER = dict(zip(OURS, KIT))          # the CellSpec kit_peer of each of ours
 X1 = "flintmux_tinv_1"
-LIB_EINVN2 = (48.7, 35.0)           # FLOW_NOTES: kit Liberty, typ, 50 ps / 10 fF
 
-SLEW_S = 50e-12
+SLEW_S = 100e-12                    # issue 13: 100 ps input slew (20-80 %)
 RAMP_S = SLEW_S / 0.6
-LOADS_FF = (10.0, 40.0)
+NATURAL_FF = {1: 10.0, 2: 20.0, 4: 40.0, 8: 80.0, 16: 160.0}   # 10 fF per unit of drive
+LOADS_FF = (10.0, 40.0, 160.0)      # the natural loads of x1, x4, x16
 MAIN_LOAD_FF = 10.0
 # breakpoints at fractional picoseconds (FLOW_NOTES: "Timestep too small" on round times)
-T_RISE, T_FALL = 0.50037e-9, 2.50041e-9
+T_RISE, T_FALL = 0.50037e-9, 3.00041e-9
 T_DIS, T_AMID, T_EN1, T_DIS2, T_AMID2, T_EN2 = (1.00043e-9, 1.50047e-9, 2.00051e-9,
                                                3.00053e-9, 3.50059e-9, 4.00061e-9)
-T_STOP = 5.0e-9
+T_STOP = 5.5e-9
 TMAX_S = 5e-12
 
 
@@ -261,109 +266,179 @@ _ZNET: dict[str, tuple[str, Path]] = {}
 
 
 WHY = """\
-## Where ours is worse, and why
+## Why the cells that lose do
 
-* **x1 (flintmux_tinv_1, the pilot, and flintmux_tbuf_1).** The kit's smallest
-  tri-state cells are x2: einvn_2 / ebufn_2 drive 2.35x our x1. flintmux_tbuf_1
-  matches ebufn_2 on area x delay at 10 fF (2.03 vs 2.02 um2*ns) in a smaller area
-  with half its drive; per unit of drive the enable inverter, the pre-inverter and the pins,
-  which cost the same at any drive, weigh twice as much. tbuf_1 is one output finger
-  of 0.74 / 1.04 um, the narrowest strip that holds a rail-side and a middle-side
-  contact (its drive is 1.17x tinv_1's). tinv_1 is the pilot's own layout.
-* **x4: within 5 % per unit of drive, better in absolute terms.** flintmux_tinv_4
-  (4.1x our x1 = 0.85x einvn_4) has a smaller area x delay than einvn_4 but is 5 %
-  worse per mA of drive; flintmux_tbuf_4 is better than ebufn_4 both ways. The
-  remaining cost is fixed: the enable inverter sits in its own Activ island (a
-  0.51 um diffusion break) so that its TE and TE_B reach the split enable gates on
-  poly bars over the strips, which keeps Metal1 out of the middle of the cell.
-* **x16: the Z check costs a factor 1.6.** The functional check judges Z by two copies of
-  the cell with a 50 kOhm pull up / down and 5 fF, sampled 1.9 ns after the edge, and
-  needs the floating copy within 20 % of the rail. That is an RC limit on the Y
-  capacitance in high impedance (about 20 fF all in). The kit's own einvn_8 fails it
-  (schematic netlist, typ: 0.29 V, needs < 0.24 V). To pass, the x16 cells put the
-  enable devices at Y (Y then sees only off enable devices) and use fewer enable than
-  data fingers (9 and 20, the same series resistance as 16x tinv_1's stack). Both cost
-  speed and input capacitance: with the data devices at the rails the stack node
-  swings with A (on the kit's einvn_4 netlist this swap alone slows A->Y from 44 to
-  58 ps at 10 fF), and 20 data fingers give C(A) = 82 fF. The same generator with the
-  data devices at Y (the variant row, 13 enable / 12 data fingers, also 16x) beats
-  einvn_8 per unit of drive (1.35 vs 1.74) but fails the Z check, so it is not shipped. If the
-  check's settling window scaled with the cell's output capacitance, the x16 cells
-  could use that arrangement.
-* **Leakage** follows total device width: the x16 cells have about twice the device
-  width of einvn_8 (1.7x its drive, and 20 data fingers for the Z check).
+* **The kit's tri-state-inverter Liberty is faster than the kit's own netlist.** At
+  100 ps / 10 fF the kit Liberty gives sg13g2_einvn_2/4 A->Z 53.7 / 37.1 ps (mean of
+  rise and fall); the kit's own schematic netlist in this bench gives about 76 / 58 ps
+  and its extracted layout more (table "kit Liberty against the kit netlist" above).
+  sg13g2_inv_1/4, sg13g2_ebufn_2 and sg13g2_mux2_1 agree with their netlists within
+  4-11 %. So a tinv cell must beat a Liberty figure that the kit's own einvn layout
+  does not reach in simulation: the Liberty ratio of every tinv cell sits 30-50 %
+  above its extracted-vs-extracted ratio. Against the kit's extracted layout (the
+  like-with-like figure) tinv_4 wins at both corners.
+* **x1 (tinv_1, tbuf_1).** The kit's smallest tri-state cells are x2, and at 10 fF the
+  best kit figure comes from einvn_4 / ebufn_2, whose delay there is mostly intrinsic.
+  Our x1 is one 0.64 / 0.90 um stack (tinv_1) or one 0.74 / 1.04 um stack behind a
+  pre-inverter (tbuf_1) in 6 / 9 sites; its delay at 10 fF is mostly the load
+  (R x 10 fF). A stronger x1 (one 0.86 / 1.20 stack, 7 sites) gives the same area x
+  delay (bench/tristate_sizing.py) and would force x4 and x16 up by 1.36x to keep the
+  drive names; a 5-site tinv_1 does not fit the column rules (2.48 um of strip span
+  for 2.40 um).
+* **x16: the Z check, not a leak.** The harness's Z check holds each vector 2 ns and
+  needs the floating copy (50 kOhm pull, 5 fF) within 20 % of the rail 1.9 ns after the
+  edge: an RC limit of about 24 fF on everything at Y in high impedance. The faster
+  "A-at-Y" arrangement puts the data drains and, through the data device that A keeps
+  on, a stack node on Y: the `Z settling` table above shows the floating output of that
+  variant crossing 20 % / 80 % of VDD only ~3.5 ns after the edge (about 45 fF in all,
+  against ~1.5-1.8 ns for the shipped x16) and sitting within 1 mV of the rail at 40 ns,
+  like every shipped cell: there is no leak path, only capacitance. The cell is correct and the check cannot see it in its window (the kit's
+  einvn_8 fails the same check). The x16 cells keep the enable devices at Y (9
+  fingers) and pay for it in intrinsic delay (the stack node swings with A); tinv_16
+  now uses 14 data fingers instead of 20 (14.4x drive, 31 sites instead of 37, C(A)
+  30 % lower; bench/tristate_sizing.py). tbuf_16 stays at 20 data fingers: with 16
+  its current would fall to 13x tbuf_1's, outside the 15 % band, and 11 enable fingers
+  fail the Z check.
+* **Input capacitance per unit of drive** is above the kit's where our x1 (half the
+  kit's x2) carries the fixed enable inverter and pre-inverter, and on the x16 data
+  input (E-at-Y needs more data than enable fingers).
 """
 
 
+def z_settle(subjects: list[Subject], corner: str, workdir: Path) -> dict:
+    """How the floating output of each cell settles against the Z check's 50 kOhm pull:
+    the cell drives Y to one rail, TE_B rises at T_DIS, the pull (to the other rail,
+    5 fF beside it, as in funcsim) takes Y over. Returns label -> (ps to cross 20 % /
+    80 % of VDD towards the pull, V of Y 40 ns later, pulling down; the same pulling up).
+    A measurement of the cell, not a change to the check: funcsim is untouched."""
+    vdd = float(CORNERS[corner]["vdd"])
+    cache: dict = {}
+    lines = corner_header(corner, [s.spice for s in subjects])
+    lines.append(f"Vt t 0 {pwl([(0, 0), (T_DIS, 1)], vdd)}")
+    meas = []
+    t_end = T_DIS + 40e-9
+    for s in subjects:
+        t = tag(s.label)
+        inv = inverting(s.cell)
+        for d, y_before in (("dn", 1), ("up", 0)):
+            n = f"z{d}_{t}"
+            a = (1 - y_before) if inv else y_before
+            nodes = {"A": "vdd" if a else "0", "TE_B": "t", "Y": f"o_{n}", "Z": f"o_{n}",
+                     "VDD": "vdd", "VSS": "0"}
+            lines.append(instance(s, n, nodes, cache))
+            lines.append(f"R{n} o_{n} {'0' if d == 'dn' else 'vdd'} 50k")
+            lines.append(f"C{n} o_{n} 0 5f")
+            edge, lvl = ("FALL", 0.2 * vdd) if d == "dn" else ("RISE", 0.8 * vdd)
+            meas.append(f"meas tran ts_{n} TRIG v(t) VAL={vdd / 2:g} RISE=1 TARG v(o_{n}) VAL={lvl:g} {edge}=1")
+            meas.append(f"meas tran vf_{n} FIND v(o_{n}) AT={t_end:.6e}")
+    lines += [".control", "set noaskquit", f"tran 10p {t_end + 1e-12:.6e} 0 50p"] + meas
+    lines += ["quit", ".endc", ".end"]
+    v = parse_values(run_ngspice("\n".join(lines) + "\n", workdir, f"zsettle_{corner}"))
+    out = {}
+    for s in subjects:
+        t = tag(s.label)
+        row = []
+        for d in ("dn", "up"):
+            n = f"z{d}_{t}"
+            ts = v.get(f"ts_{n}")
+            row += [None if ts is None else ts * 1e12, v.get(f"vf_{n}")]
+        out[s.label] = tuple(row)
+    return out
+
+
+def kit_liberty_delay(cell: str, corner: str, load_ff: float) -> float:
+    from bench.peer_table import kit_lib, mean_delay
+    from flintmux.views import libread as L
+    return mean_delay(L.load(kit_lib(corner)), cell, "Z", "A", load_ff / 1000.0)
+
+
 def markdown(results: dict, order: list[str], seconds: float) -> str:
+    from bench.peer_table import figures, verdict as peer_verdict
+    corners = [c for c in ("typ", "slow") if c in results]
     typ = results["typ"]
-    slow = results.get("slow")
-    L = MAIN_LOAD_FF
-    x1 = typ[X1]
+    x1 = {"tinv": typ["flintmux_tinv_1"], "tbuf": typ["flintmux_tbuf_1"]}
+    lib_rows = figures(tuple(corners))
     o = ["# Tri-state inverters and buffers vs the kit (sg13g2_einvn_*, sg13g2_ebufn_*)", "",
          "Generated by `python -m bench.tristate_compare` (bench described in its docstring). "
          "Ours: Magic-extracted (C, no R) from the generator's GDS. Kit: the kit's schematic "
          "netlist (`sch`) and the kit GDS extracted with the same Magic commands (`ext`); "
-         "the fair comparison is ours against `ext`. Input slew 50 ps (20-80 %), delays 50 %-50 %. "
-         "Drive = output current with Y held at VDD/2 and the cell enabled; ratio against "
-         f"flintmux_tinv_1. Runtime {seconds:.0f} s.", "",
-         "Note: the kit Liberty (typ) gives sg13g2_einvn_2 A->Z "
-         f"{LIB_EINVN2[0]} / {LIB_EINVN2[1]} ps rise / fall at 50 ps / 10 fF (FLOW_NOTES); the kit's "
-         "own schematic netlist in this bench gives "
-         f"{fmt(typ['sg13g2_einvn_2'][('d', L)][0])} / {fmt(typ['sg13g2_einvn_2'][('d', L)][1])} ps. "
-         "(The mux bench matches the Liberty for mux2_1 within 5 %.) Every figure here "
-         "comes from the same ngspice bench, so ours and the kit's compare like with like.", "",
-         f"## Typical (mos_tt, 1.20 V, 25 C), load {L:g} fF", "",
-         "| cell | area um2 | drive I_dn / I_up uA | ratio vs x1 (dn / up) | A->Y rise / fall ps | "
-         "A->Y @40 fF rise / fall ps | enable rise / fall ps | disable ps | C(A) fF | C(TE_B) fF | "
-         "leakage pW | area x delay um2*ns |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for lab in order:
-        r = typ[lab]
-        d = r[("d", L)]
-        o.append(f"| {lab} | {r['area']:.2f} | {fmt(r['i_dn'], 0)} / {fmt(r['i_up'], 0)} | "
-                 f"{fmt(r['i_dn'] / x1['i_dn'], 2)} / {fmt(r['i_up'] / x1['i_up'], 2)} | "
-                 f"{fmt(d[0])} / {fmt(d[1])} | {fmt(r[('d', 40.0)][0])} / {fmt(r[('d', 40.0)][1])} | "
-                 f"{fmt(r['en'][0])} / {fmt(r['en'][1])} | {fmt(r['dis'])} | {fmt(r['c_a'], 2)} | "
-                 f"{fmt(r['c_te'], 2)} | {fmt(r['leak_pw'], 0)} | {fmt(r['area'] * mean(d) / 1e3, 2)} |")
+         "the like-with-like comparison is ours against `ext`. Input slew 100 ps (20-80 %), "
+         "delays 50 %-50 %. Natural load = 10 fF per unit of drive (x1 10 fF, x4 40 fF, x16 "
+         "160 fF; the kit's x2/x4/x8 at 20/40/80 fF). Drive = output current with Y held at "
+         f"VDD/2 and the cell enabled. Runtime {seconds:.0f} s.", "",
+         "## Goal (issue 13): area x delay at the natural load against the best kit cell of the family", "",
+         "`Liberty` = bench/peer_table.py (ours post-layout Liberty, kit's own Liberty, as STA sees "
+         "them); `ext` = this bench, ours extracted against the kit extracted, the best kit cell of "
+         "the family at the same load. Ratio <= 1.00 meets, <= 0.80 moonshot. Verdict from the "
+         "Liberty figure (the goal's definition) at the worse corner; the extracted figure confirms "
+         "or contradicts it.", "",
+         "| cell | load fF | area um2 | " + " | ".join(
+             f"{c} delay ps (Liberty / ext) | {c} ratio Liberty | {c} ratio ext (best kit ext)" for c in corners)
+         + " | I / I(x1) | Z check | verdict |",
+         "|---|---|---|" + "---|---|---|" * len(corners) + "---|---|---|"]
     z = results.get("zcheck", {})
-    o += ["", "## Ours against the nearest kit cell (extracted vs extracted, typ, 10 fF)", "",
-          "`kit peer` is the CellSpec kit_peer. `drive` = our mean(I_dn, I_up) / the peer's. "
-          "`AxD` = area x mean A->Y delay at 10 fF (um2*ns); `AxD/drive` divides it by the drive "
-          "current in mA, the comparison at equal drive. `Z check` = the harness's extracted-sim "
-          "check (funcsim) at typ / slow.", "",
-          "| ours | kit peer | area ours / kit um2 | drive | delay ours / kit ps | AxD ours / kit | "
-          "AxD/drive ours / kit | Z check | verdict |", "|---|---|---|---|---|---|---|---|---|"]
-    rows = [(lab, PEER[lab]) for lab in OURS] + [(VARIANT[1], PEER[VARIANT[0]])]
-    for lab, peer_cell in rows:
-        peer = f"{peer_cell} (ext)"
-        if lab not in typ or peer not in typ:
-            continue
-        a, k = typ[lab], typ[peer]
-        da, dk = mean(a[("d", L)]), mean(k[("d", L)])
-        ia, ik = mean((a["i_dn"], a["i_up"])), mean((k["i_dn"], k["i_up"]))
-        axd_a, axd_k = a["area"] * da / 1e3, k["area"] * dk / 1e3
-        pa, pk = axd_a / (ia / 1e3), axd_k / (ik / 1e3)
-        if pa <= pk and axd_a <= axd_k:
-            verdict = "ours better"
-        elif pa <= pk:
-            verdict = "ours better per drive"
-        elif axd_a <= axd_k:
-            verdict = "ours better in AxD, kit per drive"
-        else:
-            verdict = "kit better"
-        o.append(f"| {lab} | {peer_cell} | {a['area']:.2f} / {k['area']:.2f} | {ia / ik:.2f} | "
-                 f"{da:.1f} / {dk:.1f} | {axd_a:.2f} / {axd_k:.2f} | {pa:.2f} / {pk:.2f} | "
-                 f"{z.get(lab, '-')} | {verdict} |")
-    if slow:
-        o += ["", "## Slow (mos_ss, 1.08 V, 125 C), load 10 fF", "",
-              "| cell | drive I_dn / I_up uA | A->Y rise / fall ps | enable rise / fall ps | "
-              "disable ps | leakage pW |", "|---|---|---|---|---|---|"]
+    for lab in OURS:
+        fam = "tinv" if "tinv" in lab else "tbuf"
+        d = int(lab.rsplit("_", 1)[1])
+        L = NATURAL_FF[d]
+        cells = [f"| {lab} | {L:g} | {typ[lab]['area']:.2f}"]
+        for c in corners:
+            r = results[c]
+            lr = next(x for x in lib_rows if x.cell == lab and x.corner == c)
+            ours_ext = r[lab]["area"] * mean(r[lab][("d", L)])
+            kit_ext = {k: r[f"{k} (ext)"]["area"] * mean(r[f"{k} (ext)"][("d", L)]) for k in KIT if
+                       ("einvn" in k) == (fam == "tinv")}
+            best = min(kit_ext, key=kit_ext.get)
+            cells.append(f"{lr.delay_ps:.1f} / {mean(r[lab][('d', L)]):.1f} | {lr.ratio:.2f} ({lr.best_kit}) | "
+                         f"{ours_ext / kit_ext[best]:.2f} ({best})")
+        i_rel = mean((typ[lab]["i_dn"], typ[lab]["i_up"])) / mean((x1[fam]["i_dn"], x1[fam]["i_up"]))
+        rs = [x for x in lib_rows if x.cell == lab]
+        cells.append(f"{i_rel:.2f} | {z.get(lab, '-')} | {peer_verdict(rs)} |")
+        o.append(" | ".join(cells))
+    o += ["", "Order at the higher drive's load (extracted, typ, mean delay ps): "
+          + "; ".join(f"{fam}: " + ", ".join(
+              f"x{lo} {mean(typ[f'flintmux_{fam}_{lo}'][('d', NATURAL_FF[hi])]):.1f} > "
+              f"x{hi} {mean(typ[f'flintmux_{fam}_{hi}'][('d', NATURAL_FF[hi])]):.1f} at {NATURAL_FF[hi]:g} fF"
+              for lo, hi in ((1, 4), (4, 16))) for fam in ("tinv", "tbuf")) + ".", ""]
+    # the kit's Liberty against the kit's own netlists
+    o += ["## Kit Liberty against the kit netlist (same bench, typ)", "",
+          "Mean A->Z delay, ps, 100 ps slew.", "",
+          "| kit cell | load fF | Liberty | schematic netlist | extracted layout | Liberty / schematic |",
+          "|---|---|---|---|---|---|"]
+    for k in KIT:
+        dk = int(k.rsplit("_", 1)[1])
+        for L in sorted({MAIN_LOAD_FF, min(LOADS_FF, key=lambda x: abs(x - NATURAL_FF[dk]))}):
+            lib = kit_liberty_delay(k, "typ", L)
+            sch, ext = mean(typ[k][("d", L)]), mean(typ[f"{k} (ext)"][("d", L)])
+            o.append(f"| {k} | {L:g} | {lib:.1f} | {sch:.1f} | {ext:.1f} | {lib / sch:.2f} |")
+    # Z settling
+    zs = results.get("zsettle", {})
+    if zs:
+        o += ["", "## Z settling against the Z check's 50 kOhm pull (5 fF beside it)", "",
+              "Time from TE_B 50 % until the floating Y crosses 20 % (pull down) / 80 % (pull up) of "
+              "VDD, and Y 40 ns after the edge. The Z check samples at 1.9 ns.", "",
+              "| cell | " + " | ".join(f"{c} down ps / V@40ns | {c} up ps / V@40ns" for c in zs) + " |",
+              "|---|" + "---|---|" * len(zs)]
+        labs = list(next(iter(zs.values())))
+        for lab in labs:
+            cells = [f"| {lab}"]
+            for c in zs:
+                td, vd, tu, vu = zs[c][lab]
+                cells.append(f"{fmt(td, 0)} / {fmt(vd, 3)} | {fmt(tu, 0)} / {fmt(vu, 3)}")
+            o.append(" | ".join(cells) + " |")
+    for c in corners:
+        r = results[c]
+        cname = {"typ": "Typical (mos_tt, 1.20 V, 25 C)", "slow": "Slow (mos_ss, 1.08 V, 125 C)"}[c]
+        o += ["", f"## {cname}: every subject", "",
+              "| cell | area um2 | drive I_dn / I_up uA | A->Y @10 fF rise / fall ps | @40 fF | @160 fF | "
+              "enable rise / fall ps (10 fF) | disable ps | C(A) fF | C(TE_B) fF | leakage pW |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
         for lab in order:
-            r = slow[lab]
-            d = r[("d", L)]
-            o.append(f"| {lab} | {fmt(r['i_dn'], 0)} / {fmt(r['i_up'], 0)} | {fmt(d[0])} / {fmt(d[1])} | "
-                     f"{fmt(r['en'][0])} / {fmt(r['en'][1])} | {fmt(r['dis'])} | {fmt(r['leak_pw'], 0)} |")
+            x = r[lab]
+            o.append(f"| {lab} | {x['area']:.2f} | {fmt(x['i_dn'], 0)} / {fmt(x['i_up'], 0)} | "
+                     + " | ".join(f"{fmt(x[('d', L)][0])} / {fmt(x[('d', L)][1])}" for L in LOADS_FF)
+                     + f" | {fmt(x['en'][0])} / {fmt(x['en'][1])} | {fmt(x['dis'])} | {fmt(x['c_a'], 2)} | "
+                     f"{fmt(x['c_te'], 2)} | {fmt(x['leak_pw'], 0)} |")
     o += ["", WHY]
     return "\n".join(o) + "\n"
 
@@ -379,6 +454,8 @@ def collect(corners, workdir: Path = BUILD_BENCH / "tristate"):
     _Z_SUBJECTS[:] = [s for s in subjects if s.kind in ("ours", "variant")]
     results = {c: run_corner(subjects, c, workdir / c) for c in corners}
     results["zcheck"] = z_check(workdir)
+    zsub = [s for s in subjects if s.kind in ("ours", "variant")]
+    results["zsettle"] = {c: z_settle(zsub, c, workdir / c / "zsettle") for c in corners}
     return results, [s.label for s in subjects], time.monotonic() - t0
 
 

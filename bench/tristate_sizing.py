@@ -204,11 +204,7 @@ def run(corners, outdir: Path) -> dict:
     for corner in corners:
         wd = outdir / corner
         text = deck(subs, corner)
-        spiceinit = wd / ".spiceinit"
-        out = None
-        wd.mkdir(parents=True, exist_ok=True)
-        # the kit .spiceinit plus one ngspice thread (FLOW_NOTES: busy-waiting OpenMP)
-        out = _run(text, wd, f"sizing_{corner}", spiceinit)
+        out = run_ngspice(text, wd, f"sizing_{corner}")
         v = parse_values(out)
         r = {}
         for k, s in enumerate(subs):
@@ -223,24 +219,6 @@ def run(corners, outdir: Path) -> dict:
             r[s.label] = row
         res[corner] = r
     return {"cands": cands, "res": res}
-
-
-def _run(text: str, wd: Path, name: str, spiceinit: Path) -> str:
-    # run_ngspice copies the kit .spiceinit; add the one-thread line before the run
-    import bench.mux_compare as mc
-    orig = mc.shutil.copyfile
-
-    def copy_and_limit(src, dst, *a, **kw):
-        r = orig(src, dst, *a, **kw)
-        if str(dst).endswith(".spiceinit"):
-            with open(dst, "a") as fh:
-                fh.write("\nset num_threads=1\n")
-        return r
-    mc.shutil.copyfile = copy_and_limit
-    try:
-        return run_ngspice(text, wd, name)
-    finally:
-        mc.shutil.copyfile = orig
 
 
 def markdown(data: dict, seconds: float) -> str:
