@@ -23,7 +23,7 @@ A tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
 ## Physical
 
 - Size 2.88 x 3.78 um = 10.89 um2 (6 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.tinv.tinv`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Generator: klayout.db (`flintmux.layout.generators.tinv.tinv`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
