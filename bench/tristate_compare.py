@@ -298,7 +298,10 @@ WHY = """\
   now uses 14 data fingers instead of 20 (14.4x drive, 31 sites instead of 37, C(A)
   30 % lower; bench/tristate_sizing.py). tbuf_16 stays at 20 data fingers: with 16
   its current would fall to 13x tbuf_1's, outside the 15 % band, and 11 enable fingers
-  fail the Z check.
+  fail the Z check. Even with a Z check that waited for the settling, the A-at-Y
+  arrangement would buy 6 % at 160 fF on tinv_16 and 22 % on tbuf_16 (schematic,
+  reports/tristate_sizing.md): tinv_16 would still lose to the kit Liberty, tbuf_16
+  by about 1.3x.
 * **Input capacitance per unit of drive** is above the kit's where our x1 (half the
   kit's x2) carries the fixed enable inverter and pre-inverter, and on the x16 data
   input (E-at-Y needs more data than enable fingers).

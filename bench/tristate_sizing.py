@@ -122,7 +122,7 @@ def candidates() -> list[Cand]:
           Cand("tinv1 sect f1 a1 0.86/1.20", "tinv", 1, "tristate", dict(fingers=1, output="A", **W)),
           Cand("tinv1 sect f1 a2", "tinv", 1, "tristate", dict(fingers=1, a_fingers=2, output="A", **W))]
     # x4 inverter: A at Y (its Y capacitance passes the Z check at x4)
-    for f, a in ((3, 3), (3, 4), (5, 4), (5, 5)):
+    for f, a in ((3, 3), (3, 2), (1, 3), (1, 4), (3, 4), (5, 4), (5, 5)):
         c.append(Cand(f"tinv4 sect f{f} a{a}", "tinv", 4, "tristate", dict(fingers=f, a_fingers=a, output="A", **W)))
     # x16 inverter: enable at Y (Z check) with fewer data fingers, and the A-at-Y variant
     for f, a in ((9, 20), (9, 16), (9, 14), (7, 16), (11, 16), (11, 14), (13, 12)):
@@ -136,6 +136,9 @@ def candidates() -> list[Cand]:
                       dict(fingers=1, n_pre=1, output="A", wn=wn, wp=wp)))
     for pre in (1, 2, 3):
         c.append(Cand(f"tbuf4 f3 pre{pre}", "tbuf", 4, "tristate", dict(fingers=3, n_pre=pre, output="A", **W)))
+    for f, a in ((3, 2), (1, 3), (1, 4)):
+        c.append(Cand(f"tbuf4 f{f} a{a} pre1", "tbuf", 4, "tristate",
+                      dict(fingers=f, a_fingers=a, n_pre=1, output="A", **W)))
     for f, a, pre in ((9, 20, 4), (9, 20, 8), (9, 16, 4), (9, 16, 5), (9, 16, 6), (9, 14, 5), (11, 16, 6), (13, 12, 5)):
         out = "A" if f == 13 else "E"
         c.append(Cand(f"tbuf16 {out}@Y f{f} a{a} pre{pre}" + (" (fails Z check)" if out == "A" else ""),
