@@ -32,6 +32,7 @@ setup: $(VENV)/.installed tools
 build: setup
 	@$(PY) -m flintmux build
 	@$(PY) -m flintmux.lef
+	@$(PY) -m flintmux.datasheet --pictures
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@

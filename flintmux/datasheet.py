@@ -1,11 +1,17 @@
 """One-page datasheet per cell, generated from the cell's own views:
 
-function and pins from the CellSpec, size from the LEF, every timing and
-power figure from our Liberty (typ and slow), the comparison from the kit's
-Liberty and LEF at the same slew and load. Nothing here is typed by hand, so a
-datasheet can never disagree with the Liberty it describes.
+the description from the Verilog model's cell_description, the device count from
+the hand-written CDL, function and pins from the CellSpec, size from the LEF, every
+timing and power figure from our Liberty (typ and slow), the comparison from the
+kit's Liberty at the same slew and load, and a layout picture rendered by KLayout
+from the cell's GDS. Nothing here is typed by hand, so a datasheet can never
+disagree with the views it describes.
 
-    python -m flintmux.datasheet [CELL ...]   # writes cells/<name>/datasheet.md
+    python -m flintmux.datasheet [CELL ...]            # writes cells/<name>/datasheet.md
+    python -m flintmux.datasheet --pictures [CELL ...] # writes build/datasheets/<name>.png
+
+The pictures are built (by `make`), not committed: the page links to
+build/datasheets/<name>.png.
 """
 from __future__ import annotations
 
@@ -18,12 +24,15 @@ from pathlib import Path
 from . import libread as L
 from .errors import FlowError
 from .library import CELLS_DIR, CellSpec, select
-from .template import load as load_template
+from .template import ROOT, load as load_template
 from .tech import kit_file
 
 SLEW_NS = 0.05      # datasheet point: 50 ps input slew (20-80 %) ...
 LOAD_PF = 0.010     # ... and 10 fF load, the kit comparison point of FLOW_NOTES
 CORNERS = (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))
+PICTURES = ROOT / "build" / "datasheets"
+PX_PER_UM = 60      # picture scale: the same for every cell, so pictures compare by eye
+KIT_LYP = "libs.tech/klayout/tech/sg13g2.lyp"   # the kit's layer colours and names
 # our pin -> kit pin, per kit family
 KIT_PINS = {"einvn": {"Y": "Z"}, "ebufn": {"Y": "Z"}, "mux2": {}, "dlhq": {}}
 
@@ -51,8 +60,8 @@ def _fmt_fn(spec: CellSpec) -> list[str]:
         q = spec.sequential
         rows.append(f"| {q['clock']} | {spec.outputs[0]} |")
         rows.append("|---|---|")
-        rows.append(f"| 1 | {q['rise']} as sampled at the {q['clock']} rising edge (latch holds) |")
-        rows.append(f"| 0 | {q['fall']} as sampled at the {q['clock']} falling edge (latch holds) |")
+        rows.append(f"| 1 | {q['rise']} captured at the last {q['clock']} rising edge |")
+        rows.append(f"| 0 | {q['fall']} captured at the last {q['clock']} falling edge |")
         return rows
     ins = list(spec.inputs)
     rows.append("| " + " | ".join(ins + list(spec.outputs)) + " |")
@@ -68,6 +77,103 @@ def _fmt_fn(spec: CellSpec) -> list[str]:
                 outs.append(str(int(_eval(spec.function[o], env))))
         rows.append("| " + " | ".join(str(v) for v in vals) + " | " + " | ".join(outs) + " |")
     return rows
+
+
+def description(spec: CellSpec) -> str:
+    """The cell_description of the cell's Verilog model (hand-written, one per cell)."""
+    text = spec.verilog.read_text()
+    m = re.search(r"cell_description\s*:\s*(.*?)\n//\*", text, re.S)
+    if not m:
+        raise FlowError(f"{spec.verilog}: no '//   cell_description : ...' header; add one")
+    desc = " ".join(re.sub(r"^//\s*", "", ln).strip() for ln in m.group(1).splitlines())
+    drive = re.search(r"_(\d+)$", spec.name)
+    if drive and not re.search(r"\bdrive \d+\b", desc):
+        desc = f"{desc.rstrip('.')}; drive {drive.group(1)}"
+    return desc.rstrip(".") + "."
+
+
+def devices(spec: CellSpec) -> str:
+    """Transistor count and total gate width per device type, from the hand-written CDL."""
+    count: dict[str, int] = {}
+    fingers: dict[str, int] = {}
+    width: dict[str, float] = {}
+    scale = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+    for ln in spec.cdl.read_text().splitlines():
+        f = ln.split()
+        if not f or not f[0][:1].upper() == "M" or len(f) < 6:
+            continue
+        kw = dict(x.lower().split("=", 1) for x in f[6:] if "=" in x)
+        m = re.fullmatch(r"([\d.eE+-]+)([unm]?)", kw.get("w", ""))
+        if not m:
+            raise FlowError(f"{spec.cdl}: device {f[0]} has no readable w=")
+        mult = int(kw.get("m", "1"))
+        count[f[5]] = count.get(f[5], 0) + mult
+        fingers[f[5]] = fingers.get(f[5], 0) + mult * int(kw.get("ng", "1"))
+        width[f[5]] = width.get(f[5], 0.0) + mult * float(m.group(1)) * scale[m.group(2)]
+    if not count:
+        raise FlowError(f"{spec.cdl}: no transistors")
+    return ", ".join(f"{count[d]} {d} ({fingers[d]} gate fingers, total W {width[d]:.2f} um)"
+                     for d in sorted(count))
+
+
+def _why(spec: CellSpec) -> str:
+    return re.sub(r"^PDKMaster/c4m-flexcell(?:'s)? canvas", "its canvas", spec.why.strip()).rstrip(".")
+
+
+def picture_path(spec: CellSpec) -> Path:
+    return PICTURES / f"{spec.name}.png"
+
+
+def picture_link(spec: CellSpec) -> str:
+    """The picture as seen from cells/<name>/datasheet.md."""
+    import os
+    return Path(os.path.relpath(picture_path(spec), spec.folder)).as_posix()
+
+
+def render_picture(spec: CellSpec, gds: Path | None = None, out: Path | None = None) -> Path:
+    """The cell's layout as a PNG: every layer in the kit's colours (sg13g2.lyp), pin
+    labels shown, PX_PER_UM pixels per micrometre. The GDS is rebuilt from the
+    generator unless given. Written through a temporary file: no half-written picture."""
+    import os
+    import tempfile
+
+    import klayout.db as db
+    import klayout.lay as lay
+    from .build import build_cell
+    gds = gds or build_cell(spec)
+    out = out or picture_path(spec)
+    lyp = kit_file(KIT_LYP)
+    if not lyp.is_file():
+        raise FlowError(f"the kit's layer properties {lyp} are missing; check PDK_ROOT")
+    view = lay.LayoutView()
+    for key, val in (("background-color", "#ffffff"), ("grid-visible", "false"),
+                     ("text-visible", "true"), ("text-font", "0"), ("text-color", "#000000"),
+                     ("text-lazy-rendering", "false"), ("apply-text-trans", "false")):
+        view.set_config(key, val)
+    cv = view.cellview(view.load_layout(str(gds), True))
+    top = cv.layout().cell(spec.name)
+    if top is None:
+        raise FlowError(f"{gds} has no cell {spec.name}")
+    cv.cell = top
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    # margin of a tenth of the height around the cell; the scale fixes the pixel size
+    box = top.dbbox().enlarged(top.dbbox().height() * 0.05, top.dbbox().height() * 0.05)
+    if box.empty() or box.width() <= 0:
+        raise FlowError(f"{spec.name}: empty layout in {gds}")
+    w, h = round(box.width() * PX_PER_UM), round(box.height() * PX_PER_UM)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(suffix=".png", dir=out.parent)
+    os.close(fd)
+    try:
+        view.save_image_with_options(tmp, w, h, 0, 1, 0, box, False)
+        if os.path.getsize(tmp) == 0:
+            raise FlowError(f"KLayout wrote an empty picture of {spec.name}")
+        os.replace(tmp, out)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+    return out
 
 
 def _eval(expr: str, env: dict[str, int]) -> bool:
@@ -94,8 +200,7 @@ def render(spec: CellSpec) -> str:
     w, h = lef_size(spec.folder / f"{name}.lef", name)
     t = load_template()
     lines = [f"# {name}", ""]
-    desc = re.sub(r"^Draw an? ", "A ", (spec.make.__doc__ or "").strip().splitlines()[0])
-    lines += [f"{desc}", ""]
+    lines += [description(spec), ""]
     lines += ["## Function", ""] + _fmt_fn(spec) + [""]
     lines += ["## Pins", "", "| pin | direction | capacitance fF (typ / slow) |", "|---|---|---|"]
     for p in spec.inputs:
@@ -109,11 +214,16 @@ def render(spec: CellSpec) -> str:
     lines += ["## Physical", "",
               f"- Size {w:.2f} x {h:.2f} um = {w * h:.2f} um2 ({round(w / site)} CoreSites), "
               f"row cell on {t['row']['site_name']}, taps in the rails.",
-              f"- Generator: {spec.generator} (`{spec.make.__module__}.{spec.make.__name__}`). "
-              f"Why not PDKMaster/c4m-flexcell: {spec.why}.",
+              f"- Devices (hand-written CDL, the LVS reference): {devices(spec)}.",
+              f"- Drawn by `{spec.make.__module__}.{spec.make.__name__}` with {spec.generator}; "
+              f"not with PDKMaster/c4m-flexcell: {_why(spec)}.",
               "- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, "
               "kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog "
-              "model at typ and slow, Liberty and LEF equal to regenerated.", ""]
+              "model at typ and slow, Liberty and LEF equal to regenerated.", "",
+              f"![layout of {name}]({picture_link(spec)})", "",
+              f"Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), "
+              f"{PX_PER_UM} pixels per um; `make` builds it from the generator into "
+              f"{picture_path(spec).relative_to(ROOT)} (not committed).", ""]
     lines += [f"## Timing ({SLEW_NS * 1000:.0f} ps input slew 20-80 %, {LOAD_PF * 1000:.0f} fF load; "
               "from the Liberty, post-layout)", "",
               "| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |",
@@ -198,11 +308,13 @@ def write(spec: CellSpec) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flintmux.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--pictures", action="store_true",
+                    help="render the layout pictures into build/datasheets/ (make does this)")
     a = ap.parse_args(argv)
     try:
         for spec in select(a.cells):
-            p = write(spec)
-            print(f"[sheet] {spec.name:24s} {p.relative_to(CELLS_DIR.parent)}")
+            p = render_picture(spec) if a.pictures else write(spec)
+            print(f"[sheet] {spec.name:24s} {p.relative_to(ROOT)}")
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

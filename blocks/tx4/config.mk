@@ -1,6 +1,6 @@
 # flintmux_tx4: the demonstrator's 4:1 mux path (issue 7), ihp-sg13g2.
-# Driven by flintmux/block.py, which writes the netlist and the cell fragment
-# ($(BLOCK_GEN)/cells.mk) from library.CELLS and runs
+# Driven by flintmux/block.py, which writes the netlist from library.CELLS, builds
+# every cell's GDS into build/gds/ and runs
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/tx4/config.mk BLOCK_GEN=... WORK_HOME=...
 # Everything the flow writes goes under build/block/tx4/.
 BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
@@ -14,7 +14,11 @@ export PLATFORM        = ihp-sg13g2
 export SYNTH_NETLIST_FILES = $(BLOCK_GEN)/flintmux_tx4.v
 export SDC_FILE            = $(BLOCK_DIR)constraint.sdc
 
-# Our LEF/GDS/Liberty (typ + slow + fast where present) and the CDL for LVS.
+# Our LEF/GDS/Liberty (typ, slow, fast) and the masters CDL: the same include a user's
+# design takes (README). cells.mk adds only what `block.py --allow-missing` makes up
+# for a cell still without a committed LEF (prototyping; empty otherwise).
+export FLINTMUX_HOME ?= $(abspath $(BLOCK_DIR)../..)
+include $(FLINTMUX_HOME)/lib/flintmux.mk
 include $(BLOCK_GEN)/cells.mk
 
 # The platform's power ring needs a core of ~100 um or more (PDN-0185 below);

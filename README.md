@@ -21,12 +21,32 @@ Needs: the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`
 Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta klayout`.
 `make setup` checks each and names what is missing in one line.
 
+## In an OpenROAD-flow-scripts design
+
+After `make` in a clone (it builds the GDS, which is not committed), three lines in
+the design's `config.mk` (platform ihp-sg13g2):
+
+    export FLINTMUX_HOME = /path/to/flintmux
+    include $(FLINTMUX_HOME)/lib/flintmux.mk
+    export DONT_USE_CELLS += $(FLINTMUX_KIT_PEERS)
+
+`lib/flintmux.mk` sets `ADDITIONAL_LEFS` (cells/*/*.lef), `ADDITIONAL_GDS`
+(build/gds/), `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_` (lib/flintmux_<corner>.lib) and
+`CDL_FILE` (the platform's stdcell CDL followed by our hand CDLs, made into
+build/orfs/ when a target needs it). On this platform synthesis reads only the
+`ADDITIONAL_<CORNER>_LIBS`: plain `ADDITIONAL_LIBS` gives none of our cells. The third
+line is optional: it puts the kit cells ours replace (sg13g2_mux2, einvn, ebufn) on
+DONT_USE so synthesis maps onto ours. A missing GDS stops make with one line naming it
+and saying to run `make`. The tx4 block (`make block`, `blocks/tx4/config.mk`) takes
+the same include. `tests/test_orfs_include.py` runs ORFS's own gcd design (copied
+out of `$FLOW_HOME`) through synthesis with these lines and counts our cells.
+
 ## Make targets
 
 | target | what it does |
 |---|---|
 | `setup` | creates `.venv` (git-ignored) and installs `requirements.txt` (every package pinned); checks kit and tools |
-| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`) |
+| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`), the LEF, and each datasheet's layout picture into `build/datasheets/` |
 | `drc` | one batched GDS with every cell as an abutment array, the kit's `run_drc.py --no_density`; counts violations from the `.lyrdb` |
 | `lvs` | the kit's `run_lvs.py` for each cell against `cells/<name>/<name>.cdl` |
 | `sim` | Magic extraction, then the extracted netlist in ngspice against the Verilog model at typ and slow |
@@ -46,6 +66,7 @@ Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta kl
     flintmux/verify.py       kit DRC, kit LVS, Magic extraction
     flintmux/funcsim.py      extracted SPICE (ngspice) vs Verilog (iverilog), with Z detection
     flintmux/damage.py       damaged copies that prove each check can fail
+    lib/flintmux.mk          the ORFS include (LEF, GDS, Liberty, CDL for a design's config.mk)
     cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
 
@@ -134,7 +155,9 @@ mostly single-process checks leave idle; the Liberty tests wait for it.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
 (within 7.3 ps of a 5 ps-step run). Datasheets are generated from the
-Liberty and LEF: `python -m flintmux.datasheet`.
+Verilog description, the hand CDL, the Liberty and the LEF: `python -m flintmux.datasheet`;
+each links a KLayout picture of the layout (kit layer colours) that `make` renders
+into `build/datasheets/` (`python -m flintmux.datasheet --pictures`; not committed).
 
 ## Reports
 

@@ -1,6 +1,6 @@
 # flintmux_mux2tg_4
 
-X = S ? A1 : A0, transmission-gate style; nf output fingers.
+2:1 multiplexer, transmission-gate style, drive 4.
 
 ## Function
 
@@ -28,8 +28,13 @@ X = S ? A1 : A0, transmission-gate style; nf output fingers.
 ## Physical
 
 - Size 8.16 x 3.78 um = 30.84 um2 (17 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.mux.mux2tg`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (9 gate fingers, total W 6.16 um), 6 sg13_lv_pmos (9 gate fingers, total W 8.98 um).
+- Drawn by `flintmux.generators.mux.mux2tg` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_mux2tg_4](../../build/datasheets/flintmux_mux2tg_4.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_mux2tg_4.png (not committed).
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 

@@ -1,6 +1,6 @@
 # flintmux_mux2ti_2
 
-X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...).
+2:1 multiplexer, tri-state-inverter style, drive 2.
 
 ## Function
 
@@ -28,8 +28,13 @@ X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...).
 ## Physical
 
 - Size 5.76 x 3.78 um = 21.77 um2 (12 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.mux.mux2ti`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (7 gate fingers, total W 4.68 um), 6 sg13_lv_pmos (7 gate fingers, total W 6.74 um).
+- Drawn by `flintmux.generators.mux.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_mux2ti_2](../../build/datasheets/flintmux_mux2ti_2.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_mux2ti_2.png (not committed).
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 

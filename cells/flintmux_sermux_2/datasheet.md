@@ -1,13 +1,13 @@
 # flintmux_sermux_2
 
-Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
+Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK rising edge, CK=0: Y = D1 taken at the CK falling edge; drive 2.
 
 ## Function
 
 | CK | Y |
 |---|---|
-| 1 | D0 as sampled at the CK rising edge (latch holds) |
-| 0 | D1 as sampled at the CK falling edge (latch holds) |
+| 1 | D0 captured at the last CK rising edge |
+| 0 | D1 captured at the last CK falling edge |
 
 ## Pins
 
@@ -22,8 +22,13 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 ## Physical
 
 - Size 12.96 x 3.78 um = 48.99 um2 (27 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.mux.sermux`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Devices (hand-written CDL, the LVS reference): 16 sg13_lv_nmos (18 gate fingers, total W 11.92 um), 16 sg13_lv_pmos (18 gate fingers, total W 17.08 um).
+- Drawn by `flintmux.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_sermux_2](../../build/datasheets/flintmux_sermux_2.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_sermux_2.png (not committed).
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 

@@ -1,6 +1,6 @@
 # flintmux_tbuf_16
 
-Tri-state inverter (n_pre=0) or buffer (n_pre>=1), sectioned output stage.
+Tri-state buffer, low-active enable TE_B, drive 16.
 
 ## Function
 
@@ -23,8 +23,13 @@ Tri-state inverter (n_pre=0) or buffer (n_pre>=1), sectioned output stage.
 ## Physical
 
 - Size 22.08 x 3.78 um = 83.46 um2 (46 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.tristate.tristate`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (37 gate fingers, total W 30.71 um), 4 sg13_lv_pmos (37 gate fingers, total W 43.29 um).
+- Drawn by `flintmux.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_tbuf_16](../../build/datasheets/flintmux_tbuf_16.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_tbuf_16.png (not committed).
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 

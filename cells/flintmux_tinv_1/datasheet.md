@@ -1,6 +1,6 @@
 # flintmux_tinv_1
 
-A tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
+Tri-state inverter, low-active enable TE_B, drive 1.
 
 ## Function
 
@@ -23,8 +23,13 @@ A tri-state inverter: Y = ~A when TE_B = 0, high impedance when TE_B = 1.
 ## Physical
 
 - Size 2.88 x 3.78 um = 10.89 um2 (6 CoreSites), row cell on CoreSite, taps in the rails.
-- Generator: klayout.db (`flintmux.generators.tinv.tinv`). Why not PDKMaster/c4m-flexcell: PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Devices (hand-written CDL, the LVS reference): 3 sg13_lv_nmos (3 gate fingers, total W 1.92 um), 3 sg13_lv_pmos (3 gate fingers, total W 2.70 um).
+- Drawn by `flintmux.generators.tinv.tinv` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_tinv_1](../../build/datasheets/flintmux_tinv_1.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_tinv_1.png (not committed).
 
 ## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
 
