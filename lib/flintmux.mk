@@ -18,6 +18,7 @@
 # and, for the user to pick:
 #   FLINTMUX_CELLS                  our cell names
 #   FLINTMUX_KIT_PEERS              the kit cells ours replace (mux2, einvn, ebufn)
+#   FLINTMUX_VERILOG                our Verilog models (with specify), for gate-level simulation
 # A missing view stops make at parse time with one line saying what to run.
 
 FLINTMUX_HOME ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
@@ -37,6 +38,7 @@ FLINTMUX_LEFS    := $(sort $(wildcard $(FLINTMUX_HOME)/cells/flintmux_*/flintmux
 FLINTMUX_CELLS   := $(basename $(notdir $(FLINTMUX_LEFS)))
 FLINTMUX_GDS     := $(foreach c,$(FLINTMUX_CELLS),$(FLINTMUX_HOME)/build/gds/$(c).gds)
 FLINTMUX_CDLS    := $(foreach c,$(FLINTMUX_CELLS),$(FLINTMUX_HOME)/cells/$(c)/$(c).cdl)
+FLINTMUX_VERILOG := $(foreach c,$(FLINTMUX_CELLS),$(FLINTMUX_HOME)/cells/$(c)/$(c).v)
 FLINTMUX_LIBS    := $(foreach k,$(FLINTMUX_CORNERS),$(FLINTMUX_HOME)/lib/flintmux_$(k).lib)
 FLINTMUX_KIT_PEERS := sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_einvn_2 sg13g2_einvn_4 sg13g2_einvn_8 \
                       sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8
@@ -44,7 +46,7 @@ FLINTMUX_KIT_PEERS := sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_einvn_2 sg13g2_einvn_4 
 ifeq ($(FLINTMUX_CELLS),)
   $(error flintmux.mk: no cell LEF under $(FLINTMUX_HOME)/cells/; is FLINTMUX_HOME a flintmux clone?)
 endif
-_flintmux_missing := $(filter-out $(wildcard $(FLINTMUX_LIBS) $(FLINTMUX_CDLS)),$(FLINTMUX_LIBS) $(FLINTMUX_CDLS))
+_flintmux_missing := $(filter-out $(wildcard $(FLINTMUX_LIBS) $(FLINTMUX_CDLS) $(FLINTMUX_VERILOG)),$(FLINTMUX_LIBS) $(FLINTMUX_CDLS) $(FLINTMUX_VERILOG))
 ifneq ($(_flintmux_missing),)
   $(error flintmux.mk: missing $(_flintmux_missing:$(FLINTMUX_HOME)/%=%) in $(FLINTMUX_HOME); the clone is incomplete)
 endif

@@ -142,7 +142,7 @@ def test_missing_gds_is_one_clear_line(tmp_path):
     (clone / "lib").mkdir(parents=True)
     shutil.copy(INCLUDE, clone / "lib")
     for f in [*ROOT.glob("lib/*.lib"), *ROOT.glob("cells/flintmux_*/flintmux_*.lef"),
-              *ROOT.glob("cells/flintmux_*/flintmux_*.cdl")]:
+              *ROOT.glob("cells/flintmux_*/flintmux_*.cdl"), *ROOT.glob("cells/flintmux_*/flintmux_*.v")]:
         dst = clone / f.relative_to(ROOT)
         dst.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(f, dst)
