@@ -9,8 +9,8 @@ import klayout.db as db
 import klayout.lay as lay
 import pytest
 
-from flintmux import datasheet
-from flintmux.library import CELLS
+from flintmux.views import datasheet
+from flintmux.layout.library import CELLS
 
 # A real layout covers a quarter or more of its picture with layer colour (tinv_1 25 %,
 # the x16 cells more); a picture with the boundary alone covers under 2 %.

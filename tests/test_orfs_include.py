@@ -19,8 +19,8 @@ from pathlib import Path
 
 import pytest
 
-from flintmux.library import CELLS
-from flintmux.template import ROOT
+from flintmux.layout.library import CELLS
+from flintmux.layout.template import ROOT
 
 INCLUDE = ROOT / "lib" / "flintmux.mk"
 TIMES: dict[str, float] = {}

@@ -1,5 +1,5 @@
 # flintmux_tx4: the demonstrator's 4:1 mux path (issue 7), ihp-sg13g2.
-# Driven by flintmux/block.py, which writes the netlist from library.CELLS, builds
+# Driven by flintmux/block/flow.py, which writes the netlist from library.CELLS, builds
 # every cell's GDS into build/gds/ and runs
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=blocks/tx4/config.mk BLOCK_GEN=... WORK_HOME=...
 # Everything the flow writes goes under build/block/tx4/.

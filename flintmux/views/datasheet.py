@@ -7,8 +7,8 @@ kit's Liberty at the same slew and load, and a layout picture rendered by KLayou
 from the cell's GDS. Nothing here is typed by hand, so a datasheet can never
 disagree with the views it describes.
 
-    python -m flintmux.datasheet [CELL ...]            # writes cells/<name>/datasheet.md
-    python -m flintmux.datasheet --pictures [CELL ...] # writes build/datasheets/<name>.png
+    python -m flintmux.views.datasheet [CELL ...]            # writes cells/<name>/datasheet.md
+    python -m flintmux.views.datasheet --pictures [CELL ...] # writes build/datasheets/<name>.png
 
 The pictures are built (by `make`), not committed: the page links to
 build/datasheets/<name>.png.
@@ -21,11 +21,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import libread as L
-from .errors import FlowError
-from .library import CELLS_DIR, CellSpec, select
-from .template import ROOT, load as load_template
-from .tech import kit_file
+from flintmux.views import libread as L
+from flintmux.errors import FlowError
+from flintmux.layout.library import CELLS_DIR, CellSpec, select
+from flintmux.layout.template import ROOT, load as load_template
+from flintmux.layout.tech import kit_file
 
 SLEW_NS = 0.05      # datasheet point: 50 ps input slew (20-80 %) ...
 LOAD_PF = 0.010     # ... and 10 fF load, the kit comparison point of FLOW_NOTES
@@ -46,7 +46,7 @@ def kit_lib(corner: str) -> L.Group:
 
 
 def lef_size(lef: Path, macro: str) -> tuple[float, float]:
-    from .template import lef_macro_size
+    from flintmux.layout.template import lef_macro_size
     return lef_macro_size(lef, macro)
 
 
@@ -139,7 +139,7 @@ def render_picture(spec: CellSpec, gds: Path | None = None, out: Path | None = N
 
     import klayout.db as db
     import klayout.lay as lay
-    from .build import build_cell
+    from flintmux.layout.build import build_cell
     gds = gds or build_cell(spec)
     out = out or picture_path(spec)
     lyp = kit_file(KIT_LYP)
@@ -306,7 +306,7 @@ def write(spec: CellSpec) -> Path:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m flintmux.datasheet", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m flintmux.views.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--pictures", action="store_true",
                     help="render the layout pictures into build/datasheets/ (make does this)")

@@ -29,7 +29,7 @@
 
 - Size 7.20 x 3.78 um = 27.22 um2 (15 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (9 gate fingers, total W 6.16 um), 6 sg13_lv_pmos (9 gate fingers, total W 8.98 um).
-- Drawn by `flintmux.generators.mux.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Drawn by `flintmux.layout.generators.mux.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_mux2ti_4](../../build/datasheets/flintmux_mux2ti_4.png)

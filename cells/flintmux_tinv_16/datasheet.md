@@ -24,7 +24,7 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 
 - Size 17.76 x 3.78 um = 67.13 um2 (37 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 3 sg13_lv_nmos (31 gate fingers, total W 25.73 um), 3 sg13_lv_pmos (31 gate fingers, total W 36.27 um).
-- Drawn by `flintmux.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_tinv_16](../../build/datasheets/flintmux_tinv_16.png)
