@@ -15,7 +15,7 @@ export SYNTH_NETLIST_FILES = $(BLOCK_GEN)/flintmux_tx4.v
 export SDC_FILE            = $(BLOCK_DIR)constraint.sdc
 
 # Our LEF/GDS/Liberty (typ, slow, fast) and the masters CDL: the same include a user's
-# design takes (README). cells.mk adds only what `block.py --allow-missing` makes up
+# design takes (README). cells.mk adds only what `python -m flintmux.block --allow-missing` makes up
 # for a cell still without a committed LEF (prototyping; empty otherwise).
 export FLINTMUX_HOME ?= $(abspath $(BLOCK_DIR)../..)
 include $(FLINTMUX_HOME)/lib/flintmux.mk
