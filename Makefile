@@ -32,6 +32,7 @@ setup: $(VENV)/.installed tools
 build: setup
 	@$(PY) -m flintmux build
 	@$(PY) -m flintmux.views.lef
+	@$(PY) -m flintmux.views.datasheet --pictures
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@
