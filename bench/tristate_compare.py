@@ -301,7 +301,10 @@ WHY = """\
   fail the Z check. Even with a Z check that waited for the settling, the A-at-Y
   arrangement would buy 6 % at 160 fF on tinv_16 and 22 % on tbuf_16 (schematic,
   reports/tristate_sizing.md): tinv_16 would still lose to the kit Liberty, tbuf_16
-  by about 1.3x.
+  by about 1.3x. The lead for tbuf_16 is another topology: NAND/NOR pre-drivers and
+  an unstacked output pair (no stack at Y, so half the output width and a small Y in Z),
+  0.80 typ / 0.77 slow of the kit at 160 fF at schematic level with an estimated 24
+  sites (reports/tristate_sizing.md); not drawn yet.
 * **Input capacitance per unit of drive** is above the kit's where our x1 (half the
   kit's x2) carries the fixed enable inverter and pre-inverter, and on the x16 data
   input (E-at-Y needs more data than enable fingers).

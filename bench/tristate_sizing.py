@@ -51,10 +51,12 @@ class Cand:
     label: str
     family: str                   # tinv | tbuf
     drive: int                    # 1, 4, 16
-    gen: str                      # "tristate" | "tinv"
+    gen: str                      # "tristate" | "tinv" | "nandnor" (not drawn: area estimated)
     params: dict = field(default_factory=dict)
 
     def area(self) -> float:
+        if self.gen == "nandnor":
+            return nandnor_area_estimate(**self.params)
         from flintmux.layout.generators.tinv import tinv
         from flintmux.layout.generators.tristate import tristate
         from flintmux.layout.template import row
@@ -66,6 +68,8 @@ class Cand:
     def subckt(self, name: str) -> str:
         """Schematic of the candidate, in the hand CDL's form (w = total width, ng)."""
         p = self.params
+        if self.gen == "nandnor":
+            return nandnor_subckt(name, **p)
         if self.gen == "tinv":                    # pilot: one stack, data devices at Y
             wn, wp = p.get("wn", 0.64), p.get("wp", 0.90)
             f = a = te = 1
@@ -97,6 +101,43 @@ class Cand:
                       m("MP1", "pm", d, "VDD", "VDD", pm, wp, a),
                       m("MP2", "Y", "TE_B", "pm", "VDD", pm, wp, f)]
         return "\n".join(lines + [".ends", ""])
+
+
+def nandnor_subckt(name: str, *, f: int, m: int, te: int = 1, wn: float = 0.86, wp: float = 1.20) -> str:
+    """Tri-state buffer with NAND/NOR pre-drivers and an unstacked output pair:
+    PG = NAND(A, TE) drives the output PMOS, NG = NOR(A, TE_B) the output NMOS
+    (f fingers each); m fingers per pre-driver device. No stack at Y: the same drive
+    with half the output width of a stacked tri-state, and Y in high impedance sees only
+    the f output drains."""
+    def d(nm, dn, g, s_, b, model, w, ng):
+        return f"X{nm} {dn} {g} {s_} {b} {model} w={w * ng:.3f}u l=0.13u ng={ng} m=1"
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    return "\n".join([
+        f".subckt {name} A TE_B Y VDD VSS",
+        d("MT0", "TE", "TE_B", "VSS", "VSS", n, wn, te), d("MT1", "TE", "TE_B", "VDD", "VDD", p, wp, te),
+        d("MA0", "PG", "A", "x1", "VSS", n, wn, m), d("MA1", "x1", "TE", "VSS", "VSS", n, wn, m),
+        d("MA2", "PG", "A", "VDD", "VDD", p, wp, m), d("MA3", "PG", "TE", "VDD", "VDD", p, wp, m),
+        d("MB0", "NG", "A", "VSS", "VSS", n, wn, m), d("MB1", "NG", "TE_B", "VSS", "VSS", n, wn, m),
+        d("MB2", "NG", "A", "x2", "VDD", p, wp, m), d("MB3", "x2", "TE_B", "VDD", "VDD", p, wp, m),
+        d("MO0", "Y", "NG", "VSS", "VSS", n, wn, f), d("MO1", "Y", "PG", "VDD", "VDD", p, wp, f),
+        ".ends", ""])
+
+
+def nandnor_area_estimate(*, f: int, m: int, te: int = 1, wn: float = 0.86, wp: float = 1.20) -> float:
+    """Sites of a NAND/NOR tri-state buffer drawn in tristate.py's column style (an
+    ESTIMATE, no generator yet): four islands (enable inverter, NAND2, NOR2, output),
+    every column pitch the sectioned cell's (TIGHT), an Activ break between islands."""
+    from flintmux.layout.draw import CONT_TO_GATE, END_EXT
+    from flintmux.layout.generators.tristate import TIGHT
+    from flintmux.layout.tech import RULES as R
+    from flintmux.layout.template import row
+    import math
+    r = row()
+    cols = [2 * te + 1, 4 * m + 1, 4 * m + 1, 2 * f + 1]          # contact + gate columns per island
+    span = sum((k - 1) * TIGHT for k in cols) + 2 * (CONT_TO_GATE - TIGHT) * 3   # pin-bar gates
+    span += (len(cols) - 1) * (2 * END_EXT + R["Act.b"]) + 2 * END_EXT
+    sites = math.ceil((span + 2 * R["pSD.c"]) / r.site_width - 1e-9)
+    return sites * r.site_width * r.height
 
 
 def shipped() -> list[Cand]:
@@ -144,6 +185,10 @@ def candidates() -> list[Cand]:
         c.append(Cand(f"tbuf16 {out}@Y f{f} a{a} pre{pre}" + (" (fails Z check)" if out == "A" else ""),
                       "tbuf", 16, "tristate",
                       dict(fingers=f, a_fingers=a, n_pre=pre, n_te=2, output=out, wn=0.83, wp=1.17)))
+    # lead, not drawn: NAND/NOR pre-drivers and an unstacked output pair (area estimated)
+    for f, mm in ((2, 1), (7, 2)):
+        c.append(Cand(f"tbuf{4 if f == 2 else 16} NAND/NOR f{f} m{mm} (not drawn, area est.)", "tbuf",
+                      4 if f == 2 else 16, "nandnor", dict(f=f, m=mm)))
     return c
 
 
