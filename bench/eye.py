@@ -69,7 +69,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -490,10 +489,11 @@ def run(ser: Serialiser, corner: str, rate_gbps: float, periods: int = 2, png: b
     deck, meta = build_deck(ser, corner, rate_gbps, workdir, periods)
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(_pdk_root()))
     t0 = time.monotonic()
-    r = subprocess.run([ngspice, "-b", deck.name], capture_output=True, text=True, cwd=workdir, env=env)
-    dt = time.monotonic() - t0
+    from flintmux.tools import run as run_tool
     log = workdir / "ngspice.log"
-    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    r = run_tool([ngspice, "-b", deck.name], cell=f"{ser.name} {corner} {rate_gbps:g} Gb/s", step="bench",
+                 log=log, cwd=workdir, env=env)
+    dt = time.monotonic() - t0
     wave = workdir / "wave.txt"
     if not wave.is_file() or wave.stat().st_size == 0:
         text = r.stdout + r.stderr

@@ -40,7 +40,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -174,9 +173,9 @@ def run_ngspice(deck: str, workdir: Path, name: str) -> str:
     shutil.copyfile(need(NGSPICE_DIR / ".spiceinit", "kit .spiceinit"), workdir / ".spiceinit")
     (workdir / f"{name}.cir").write_text(deck)
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(KIT.parent))
-    r = subprocess.run([exe, "-b", f"{name}.cir"], capture_output=True, text=True, cwd=workdir, env=env)
-    out = r.stdout + "\n--- stderr ---\n" + r.stderr
-    (workdir / f"{name}.log").write_text(out)
+    from flintmux.tools import run as run_tool
+    out = run_tool([exe, "-b", f"{name}.cir"], cell=name, step="bench", log=workdir / f"{name}.log",
+                   cwd=workdir, env=env).stdout
     if re.search(r"timestep too small|simulation\(s\) aborted|singular matrix", out, re.I):
         line = next(l for l in out.splitlines() if re.search(r"too small|aborted|singular", l, re.I))
         raise FlowError(f"ngspice {name}: {line.strip()} (see {workdir / (name + '.log')})")

@@ -449,10 +449,9 @@ def write_inputs(d: Design | None = None, allow_missing: bool = False) -> Design
 
 # ----------------------------------------------------------------- flow ------
 def _run(cmd, log: Path, cwd: Path, env=None, timeout=3600) -> subprocess.CompletedProcess:
-    log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as fh:
-        r = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=cwd, env=env, timeout=timeout)
-    return r
+    """One flow tool call: timeout, log, one error line naming the step (flintmux.tools.run)."""
+    from .tools import run
+    return run(cmd, cell="tx4", step=Path(str(cmd[0])).name, log=log, cwd=cwd, env=env, timeout=timeout)
 
 
 def _tail(log: Path, n=25) -> str:

@@ -12,6 +12,8 @@ from .template import ROOT
 
 BUILD = ROOT / "build"
 GDS_DIR = BUILD / "gds"
+# regenerated views (LEF, datasheets, Liberty): never the committed files in cells/ and lib/
+VIEWS = BUILD / "views"
 
 
 def atomic_write_layout(layout: db.Layout, path: Path) -> None:

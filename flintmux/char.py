@@ -35,7 +35,8 @@ Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
   output), minus the static leakage over the window, times VDD;
 * leakage: DC operating point for every input state, output loads unpulled.
 
-Output: cells/<cell>/<cell>_<corner>.lib (a one-cell library) and
+Output (under build/views/, or the repository with --commit):
+cells/<cell>/<cell>_<corner>.lib (a one-cell library) and
 lib/flintmux_<corner>.lib (every cell that has a per-cell file), byte-identical
 for the same source (fixed number format, sorted, no dates). Raw figures go to
 build/char/<cell>/<corner>.json.
@@ -50,6 +51,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -57,6 +59,7 @@ from pathlib import Path
 
 from . import usable_cpus
 from .errors import FlowError
+from .tools import timeout_for
 
 PDK_NAME = "ihp-sg13g2"
 
@@ -307,6 +310,7 @@ class Ngspice:
         # made two processes on 2 cores 25-50x slower
         env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1",
                    OMP_WAIT_POLICY="PASSIVE")
+        self.what = f"{workdir.parent.name} {workdir.name}"     # <cell> <corner>
         self.log = log.open("w")
         self.p = subprocess.Popen([exe, "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, cwd=workdir, env=env, bufsize=1,
@@ -322,17 +326,29 @@ class Ngspice:
         self.p.stdin.write("\n".join(lines) + f"\necho {mark}\n")
         self.p.stdin.flush()
         out = []
-        while True:
-            line = self.p.stdout.readline()
-            if not line:
-                tail = "".join(out[-5:]).strip().replace("\n", " | ")
-                raise FlowError(f"ngspice stopped unexpectedly ({tail}); see {self.log.name}")
-            self.log.write(line)
-            if line.strip() == mark:
-                self.log.write(f"* {time.monotonic() - t:.3f} s\n")
-                self.log.flush()
-                return out
-            out.append(line)
+        # a hung ngspice is killed after the limit (flintmux.tools): readline then ends
+        limit = timeout_for("ngspice-cmd")
+        watchdog = threading.Timer(limit, self.p.kill)
+        watchdog.start()
+        try:
+            while True:
+                line = self.p.stdout.readline()
+                if not line:
+                    self.log.flush()
+                    if not watchdog.is_alive() and time.monotonic() - t >= limit:
+                        raise FlowError(f"{self.what}: characterization: ngspice did not finish a command "
+                                        f"within {limit:g} s (killed); see {self.log.name}")
+                    tail = "".join(out[-5:]).strip().replace("\n", " | ")
+                    raise FlowError(f"{self.what}: characterization: ngspice stopped unexpectedly ({tail}); "
+                                    f"see {self.log.name}")
+                self.log.write(line)
+                if line.strip() == mark:
+                    self.log.write(f"* {time.monotonic() - t:.3f} s\n")
+                    self.log.flush()
+                    return out
+                out.append(line)
+        finally:
+            watchdog.cancel()
 
     def meas(self, lines: list[str]) -> dict[str, float]:
         res = {}
@@ -1114,13 +1130,18 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS),
                     help="corner (repeatable; default all three)")
-    ap.add_argument("--out", type=Path, default=ROOT, help="root for cells/ and lib/ (default: the repo)")
+    ap.add_argument("--out", type=Path, default=None,
+                    help="root for cells/ and lib/ (default: build/views; the repo only with --commit)")
+    ap.add_argument("--commit", action="store_true",
+                    help="write the committed cells/*/*.lib and lib/*.lib (a deliberate view update)")
     ap.add_argument("--jobs", type=int, default=None, help="parallel processes (default: usable CPUs)")
     a = ap.parse_args(argv)
     try:
         corners = a.corner or list(CORNERS)
         specs = select(a.cells)
-        characterize(specs, corners, a.out.resolve(), a.jobs)
+        from .build import VIEWS
+        out = ROOT if a.commit else (a.out or VIEWS)
+        characterize(specs, corners, out.resolve(), a.jobs)
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

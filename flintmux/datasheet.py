@@ -5,7 +5,8 @@ power figure from our Liberty (typ and slow), the comparison from the kit's
 Liberty and LEF at the same slew and load. Nothing here is typed by hand, so a
 datasheet can never disagree with the Liberty it describes.
 
-    python -m flintmux.datasheet [CELL ...]   # writes cells/<name>/datasheet.md
+    python -m flintmux.datasheet [CELL ...]            # writes build/views/cells/<name>/datasheet.md
+    python -m flintmux.datasheet --commit [CELL ...]   # writes the committed cells/<name>/datasheet.md
 """
 from __future__ import annotations
 
@@ -189,8 +190,11 @@ def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:
     return out
 
 
-def write(spec: CellSpec) -> Path:
-    path = spec.folder / "datasheet.md"
+def write(spec: CellSpec, commit: bool = False) -> Path:
+    """Render into build/views/cells/<name>/datasheet.md, or (commit) the committed cells/<name>/."""
+    from .build import VIEWS
+    path = spec.folder / "datasheet.md" if commit else VIEWS / "cells" / spec.name / "datasheet.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(spec))
     return path
 
@@ -198,11 +202,13 @@ def write(spec: CellSpec) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flintmux.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--commit", action="store_true",
+                    help="write the committed cells/<name>/datasheet.md (default: build/views/)")
     a = ap.parse_args(argv)
     try:
         for spec in select(a.cells):
-            p = write(spec)
-            print(f"[sheet] {spec.name:24s} {p.relative_to(CELLS_DIR.parent)}")
+            p = write(spec, commit=a.commit)
+            print(f"[sheet] {spec.name:24s} {p}")
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

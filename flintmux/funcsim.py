@@ -21,12 +21,12 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import FlowError
+from .tools import run, timeout_for
 
 
 CORNERS = {
@@ -216,14 +216,12 @@ def _run_verilog(cell, verilog_path, inputs, outputs, vectors, workdir) -> list[
         "  initial begin\n" + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n"
     )
     exe = workdir / f"tb_{cell}.vvp"
-    r = subprocess.run([iverilog, "-g2012", "-s", "tb_funcsim", "-o", str(exe), str(tb),
-                        str(verilog_path), str(udp)], capture_output=True, text=True, cwd=workdir)
-    (workdir / "iverilog.log").write_text(r.stdout + r.stderr)
+    r = run([iverilog, "-g2012", "-s", "tb_funcsim", "-o", str(exe), str(tb), str(verilog_path), str(udp)],
+            cell=cell, step="iverilog", log=workdir / "iverilog.log", cwd=workdir)
     if r.returncode != 0:
         first = (r.stderr or r.stdout).strip().splitlines()
         raise FlowError(f"iverilog failed for {cell}: {first[0] if first else 'no output'} (see {workdir/'iverilog.log'})")
-    r = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=workdir)
-    (workdir / "vvp.log").write_text(r.stdout + r.stderr)
+    r = run([vvp, "-n", str(exe)], cell=cell, step="vvp", log=workdir / "vvp.log", cwd=workdir)
     res: dict[int, dict[str, str]] = {}
     for line in r.stdout.splitlines():
         t = line.split()
@@ -303,9 +301,9 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
     deck_path.write_text("\n".join(deck) + "\n")
 
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(_pdk_root()))
-    r = subprocess.run([ngspice, "-b", deck_path.name], capture_output=True, text=True, cwd=workdir, env=env)
     log = workdir / f"{cell}_{corner}.log"
-    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    r = run([ngspice, "-b", deck_path.name], cell=cell, step=f"sim-{corner}", log=log, cwd=workdir, env=env,
+            timeout=timeout_for("sim"))
     text = r.stdout + "\n" + r.stderr
     meas: dict[str, float] = {}
     for mm in re.finditer(r"^\s*(m[ud]_\d+_\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", text, re.M):

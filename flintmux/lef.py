@@ -290,15 +290,42 @@ def lef_text(spec, gds: Path) -> str:
 
 
 def lef_path(spec) -> Path:
+    """The committed LEF: cells/<name>/<name>.lef (written only by ``--commit``)."""
     return spec.folder / f"{spec.name}.lef"
 
 
+def build_lef_path(spec) -> Path:
+    """The regenerated LEF: build/views/cells/<name>/<name>.lef (what `make build` writes)."""
+    from .build import VIEWS
+    return VIEWS / "cells" / spec.name / f"{spec.name}.lef"
+
+
+def committed_difference(spec, gds: Path) -> str | None:
+    """None when the committed LEF equals the one regenerated from ``gds``, else the first
+    differing line. The regenerated text is also written to build/views for inspection."""
+    fresh = lef_text(spec, gds)
+    out = build_lef_path(spec)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(fresh)
+    committed = lef_path(spec)
+    if not committed.is_file():
+        return f"{committed} is not committed"
+    old = committed.read_text()
+    if old == fresh:
+        return None
+    for k, (a, b) in enumerate(zip(old.splitlines(), fresh.splitlines()), 1):
+        if a != b:
+            return f"line {k}: committed {a.strip()!r}, regenerated {b.strip()!r}"
+    return f"lengths differ ({len(old.splitlines())} vs {len(fresh.splitlines())} lines)"
+
+
 def generate(spec, gds: Path | None = None, out: Path | None = None) -> Path:
-    """Build the cell (unless a GDS is given) and write its LEF (default cells/<name>/<name>.lef)."""
+    """Build the cell (unless a GDS is given) and write its LEF (default build/views/cells/<name>/;
+    the committed cells/<name>/<name>.lef is written only when ``out`` names it)."""
     if gds is None:
         from .build import build_cell
         gds = build_cell(spec)
-    out = out or lef_path(spec)
+    out = out or build_lef_path(spec)
     out.parent.mkdir(parents=True, exist_ok=True)
     text = lef_text(spec, gds)
     if not out.exists() or out.read_text() != text:
@@ -415,16 +442,35 @@ def move_pin_rect(text: str, pin: str, dx: float, dy: float) -> str:
 
 # ------------------------------------------------------------ CLI ----------------
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m flintmux.lef",
-                                 description="Write cells/<name>/<name>.lef from each cell's built GDS.")
+    ap = argparse.ArgumentParser(
+        prog="python -m flintmux.lef",
+        description="Write each cell's LEF from its built GDS into build/views/cells/<name>/ "
+                    "(--commit: into cells/<name>/, the committed view; --check: compare the two).")
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--commit", action="store_true",
+                      help="write the committed cells/<name>/<name>.lef (a deliberate view update)")
+    mode.add_argument("--check", action="store_true",
+                      help="exit 1 if a committed LEF differs from the regenerated one")
     a = ap.parse_args(argv)
     try:
+        from .build import build_cell
         from .library import select
+        stale = []
         for spec in select(a.cells):
             t = time.monotonic()
-            out = generate(spec)
-            print(f"[lef]   {spec.name:24s} {out.relative_to(out.parents[2])}  ({time.monotonic() - t:.1f}s)")
+            if a.check:
+                diff = committed_difference(spec, build_cell(spec))
+                if diff:
+                    stale.append(spec.name)
+                    print(f"[lef]   {spec.name:24s} STALE: {diff}")
+                continue
+            out = generate(spec, out=lef_path(spec) if a.commit else None)
+            print(f"[lef]   {spec.name:24s} {out}  ({time.monotonic() - t:.1f}s)")
+        if stale:
+            print(f"flintmux: error: {len(stale)} committed LEF differ from the layout "
+                  f"({', '.join(stale)}); review, then `make views` to commit", file=sys.stderr)
+            return 1
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

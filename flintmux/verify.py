@@ -16,7 +16,6 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
 from __future__ import annotations
 
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -31,6 +30,7 @@ from .errors import FlowError
 from .library import CellSpec
 from .tech import kit_file, kit_root
 from .template import load as load_template
+from .tools import run
 
 KIT_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 KIT_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -113,8 +113,7 @@ def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc") -> DrcRes
     deck = kit_file(KIT_DRC)
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={DRC_TOP}", "--no_density",
            f"--run_dir={run_dir}", f"--mp={usable_cpus()}"]
-    with open(run_dir / "run_drc.out", "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    run(cmd, cell=f"{len(gds_paths)} cells", step="drc", log=run_dir / "run_drc.out", cwd=run_dir)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise FlowError(f"run_drc.py wrote no .lyrdb report; see {run_dir / 'run_drc.out'}")
@@ -165,8 +164,7 @@ def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={cell}", f"--run_dir={run_dir}"]
-    out = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
-    (run_dir / "run_lvs.out").write_text(out.stdout + out.stderr)
+    out = run(cmd, cell=cell, step="lvs", log=run_dir / "run_lvs.out", cwd=run_dir)
     text = out.stdout + out.stderr
     for log in run_dir.glob("*.log"):
         text += log.read_text(errors="replace")
@@ -190,8 +188,7 @@ def extract(cell: str, gds: Path, outdir: Path) -> Path:
         "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
         f"ext2spice -o {cell}.spice", "quit -noprompt", ""]))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(KIT_MAGICRC)), str(tcl)]
-    out = subprocess.run(cmd, capture_output=True, text=True, cwd=outdir)
-    (outdir / "magic.log").write_text(out.stdout + out.stderr)
+    run(cmd, cell=cell, step="extract", log=outdir / "magic.log", cwd=outdir)
     net = outdir / f"{cell}.spice"
     if not net.is_file() or ".subckt" not in net.read_text():
         raise FlowError(f"Magic extraction of {cell} wrote no netlist; see {outdir / 'magic.log'}")

@@ -24,10 +24,10 @@ rule:
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 from .tech import kit_file
+from .tools import run
 from .verify import need_tool
 
 KIT_V = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
@@ -72,7 +72,7 @@ def iverilog(path: Path, workdir: Path) -> tuple[list[str], str]:
     workdir.mkdir(parents=True, exist_ok=True)
     cmd = ["iverilog", "-g2012", "-gspecify", "-Wall", "-o", str(workdir / f"{path.stem}.vvp"), str(path),
            *map(str, kit_files())]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+    r = run(cmd, cell=path.stem, step="iverilog", log=workdir / "iverilog.log")
     log = r.stdout + r.stderr
     kit = {str(p) for p in kit_files()}
     span = _specify_lines(path)
@@ -116,7 +116,7 @@ def verilator(path: Path, module: str, workdir: Path) -> tuple[list[str], str]:
     cmd = ["verilator", "--lint-only", "-Wall", "--top-module", module, str(cfg), str(path.resolve())]
     for k in kit_files():
         cmd += ["-v", str(k)]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=120, cwd=workdir)
+    r = run(cmd, cell=module, step="verilator", log=workdir / "verilator.log", cwd=workdir)
     log = r.stdout + r.stderr
     bad = [ln for ln in log.splitlines() if ln.startswith("%")]
     if r.returncode and not bad:

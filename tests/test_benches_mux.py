@@ -23,10 +23,14 @@ if str(ROOT) not in sys.path:
 
 from bench import mux_compare, thesis_detff  # noqa: E402
 
-pytestmark = pytest.mark.skipif(
-    not (mux_compare.KIT_SPICE.is_file() and shutil.which("ngspice")),
-    reason="IHP SG13G2 kit or ngspice not available",
-)
+
+
+@pytest.fixture(autouse=True)
+def kit_and_tools():
+    """A missing kit or tool is a failure that names it."""
+    assert mux_compare.KIT_SPICE.is_file(), f"kit netlist {mux_compare.KIT_SPICE} missing; set PDK_ROOT"
+    for tool in ("ngspice", "magic"):
+        assert shutil.which(tool), f"'{tool}' not on PATH; install it (see README, make setup)"
 
 
 def test_kit_mux2_1_matches_flow_notes(tmp_path):
@@ -36,7 +40,6 @@ def test_kit_mux2_1_matches_flow_notes(tmp_path):
     assert abs(fall / want_f - 1) < 0.05, f"A0->X fall {fall:.1f} ps vs FLOW_NOTES {want_f} ps"
 
 
-@pytest.mark.skipif(not shutil.which("magic"), reason="Magic not available")
 def test_thesis_bench_runs_on_sermux_1(tmp_path):
     out = thesis_detff.run(["flintmux_sermux_1"], ["typ"], kit=False, kit_ext=False,
                            freqs=(thesis_detff.FREQ,), workdir=tmp_path, hold=5e-6)

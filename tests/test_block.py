@@ -1,7 +1,7 @@
 """Issue 7: the tx4 block (4:1 serialiser + every row cell) through OpenROAD-flow-scripts,
 checked by the kit's DRC and LVS, OpenSTA at typ and slow, and a gate-level simulation
 of the routed netlist. The flow runs once per session (fixture `tx4`); each check is
-its own test. Nothing is skipped: missing LEF/Liberty is a failure that names the files.
+its own test. Nothing is left out: missing LEF/Liberty is a failure that names the files.
 """
 from __future__ import annotations
 

@@ -164,10 +164,12 @@ def test_kitref_eye_open(sims):
     assert r.png is not None and r.png.is_file()
 
 
-@pytest.mark.skipif(not SERMUX, reason="no flintmux_sermux_* cell in flintmux.library.CELLS yet "
-                                       "(the serialising mux is still being drawn)")
+def test_library_has_a_serialiser():
+    assert SERMUX, "no flintmux_sermux_* cell in flintmux.library.CELLS: the eye checks have nothing to check"
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", SERMUX or ["none"])
+@pytest.mark.parametrize("name", SERMUX)
 def test_sermux_within_limits(name, corner, sims):
     lim = read_limits(name)
     r = _get(sims, (name, corner))

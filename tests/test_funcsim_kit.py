@@ -7,7 +7,6 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,17 +14,22 @@ import pytest
 
 from flintmux import funcsim
 from flintmux.funcsim import FlowError, functional_check
+from flintmux.tools import run
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 KIT_SPICE = STDCELL / "spice" / "sg13g2_stdcell.spice"
 KIT_VERILOG = STDCELL / "verilog" / "sg13g2_stdcell.v"
 
-pytestmark = pytest.mark.skipif(
-    not (KIT_SPICE.is_file() and KIT_VERILOG.is_file()
-         and shutil.which("ngspice") and shutil.which("iverilog")),
-    reason="IHP SG13G2 kit, ngspice or iverilog not available",
-)
+
+
+@pytest.fixture(autouse=True)
+def kit_and_tools():
+    """A missing kit or tool is a failure that names it."""
+    for f in (KIT_SPICE, KIT_VERILOG):
+        assert f.is_file(), f"kit file {f} missing; set PDK_ROOT"
+    for tool in ("ngspice", "iverilog"):
+        assert shutil.which(tool), f"'{tool}' not on PATH; install it (see README, make setup)"
 
 
 def _extract_subckt(cell: str) -> str:
@@ -141,10 +145,10 @@ def test_cli_exit_codes(tmp_path):
     args = [sys.executable, "-m", "flintmux.funcsim", "--cell", EINV["cell"], "--spice", str(sp),
             "--verilog", str(vp), "--inputs", "A,TE_B", "--outputs", "Z", "--corner", "typ",
             "--workdir", str(tmp_path / "w")]
-    r = subprocess.run(args, capture_output=True, text=True, cwd=root)
-    assert r.returncode == 0, r.stdout + r.stderr
+    r = run(args, cell=EINV["cell"], step="funcsim-cli", log=tmp_path / "cli.log", cwd=root)
+    assert r.returncode == 0, r.stdout
     assert "all match" in r.stdout
     sp.write_text(_swap_a_te_b(sp.read_text()))
-    r = subprocess.run(args, capture_output=True, text=True, cwd=root)
-    assert r.returncode == 1, r.stdout + r.stderr
+    r = run(args, cell=EINV["cell"], step="funcsim-cli", log=tmp_path / "cli2.log", cwd=root)
+    assert r.returncode == 1, r.stdout
     assert "MISMATCH" in r.stdout

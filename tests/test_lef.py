@@ -4,17 +4,18 @@ from __future__ import annotations
 
 import dataclasses
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from flintmux.build import BUILD
-from flintmux.lef import (MACRO_STYLE, antenna, check_against_layout, lef_path, lef_text,
+from flintmux.lef import (MACRO_STYLE, antenna, build_lef_path, check_against_layout, committed_difference,
+                          lef_path, lef_text,
                           macro_text, move_pin_rect, parse_lef, read_layout)
 from flintmux.library import CELLS
 from flintmux.tech import kit_file
 from flintmux.template import load as load_template
+from flintmux.tools import run
 from flintmux.verify import need_tool
 
 NAMES = sorted(CELLS)
@@ -24,15 +25,9 @@ DMG = BUILD / "damage" / "lef"
 
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_lef_equals_regenerated(name, gds):
-    spec = CELLS[name]
-    committed = lef_path(spec)
-    assert committed.is_file(), f"{committed} missing; run `python -m flintmux.lef {name}` and commit it"
-    fresh = lef_text(spec, gds[name])
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{name}.lef").write_text(fresh)
-    assert committed.read_bytes() == fresh.encode(), (
-        f"{committed} differs from the LEF regenerated from the layout ({OUT / (name + '.lef')}); "
-        f"run `python -m flintmux.lef {name}` and commit it")
+    diff = committed_difference(CELLS[name], gds[name])
+    assert diff is None, (f"{lef_path(CELLS[name])} differs from the LEF regenerated from the layout "
+                          f"({build_lef_path(CELLS[name])}) at {diff}; if intended, `make views` and commit")
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -93,10 +88,9 @@ def _openroad(lefs: list, tag: str) -> str:
         "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {\n"
         "  set s [$m getSite]; set sn [expr {$s eq \"NULL\" ? \"-\" : [$s getName]}]\n"
         "  puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] [llength [$m getMTerms]] $sn\" } }\n"))
-    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, timeout=120)
-    out = r.stdout + r.stderr
-    (OUT / f"read_{tag}.log").write_text(out)
+    r = run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cell=tag, step="openroad",
+            log=OUT / f"read_{tag}.log")
+    out = r.stdout
     assert r.returncode == 0, f"openroad exit {r.returncode}:\n{out}"
     return out
 

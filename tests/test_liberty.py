@@ -21,6 +21,7 @@ from flintmux import char, liberty
 from flintmux.build import BUILD, build_cell
 from flintmux.library import CELLS
 from flintmux.template import ROOT
+from flintmux.tools import run, timeout_for
 from flintmux.verify import extract
 
 PILOT = "flintmux_tinv_1"
@@ -104,8 +105,8 @@ def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -
     lines += [f".tran 1p {t0 + ramp + 6:.6f}n"] + meas + [".end"]
     (workdir / "check.cir").write_text("\n".join(lines) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "check.cir"], capture_output=True, text=True, cwd=workdir, env=env)
-    (workdir / "check.log").write_text(r.stdout + r.stderr)
+    r = run(["ngspice", "-b", "check.cir"], cell=spec.name, step="lib-arc", log=workdir / "check.log",
+            cwd=workdir, env=env, timeout=timeout_for("sim"))
     vals = [float(m) for m in re.findall(r"^d\d+\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)]
     assert len(vals) == len(arc["sides"]), f"independent deck failed, see {workdir / 'check.log'}"
     return max(vals) * 1e9
@@ -127,10 +128,9 @@ def run_sta(tcl: str, workdir: Path) -> str:
     (workdir / "run.tcl").write_text(tcl)
     sta = shutil.which("sta")
     assert sta, "OpenSTA ('sta') is not on PATH; see README, make setup"
-    r = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], capture_output=True,
-                       text=True, cwd=workdir)
-    out = r.stdout + r.stderr
-    (workdir / "sta.log").write_text(out)
+    r = run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], cell=workdir.name, step="sta",
+            log=workdir / "sta.log", cwd=workdir)
+    out = r.stdout
     bad = [line for line in out.splitlines() if re.match(r"^\s*(Error|Warning)\b", line)]
     assert r.returncode == 0 and not bad, f"OpenSTA: {bad[:3] or out[-300:]} (see {workdir / 'sta.log'})"
     return out
@@ -142,7 +142,13 @@ def regen():
     """Every cell (combinational, tri-state, sequential) at every corner, characterized into
     build/char/regen by the background run that conftest started (started here if not)."""
     t = time.monotonic()
-    rc = start_characterization().wait()
+    limit = timeout_for("characterization")
+    try:
+        rc = start_characterization().wait(timeout=limit)
+    except subprocess.TimeoutExpired:
+        start_characterization().kill()
+        raise AssertionError(f"library: characterization did not finish within {limit:g} s (killed); "
+                             f"see {REGEN_LOG}") from None
     tail = REGEN_LOG.read_text().strip().splitlines()[-3:] if REGEN_LOG.is_file() else []
     assert rc == 0, f"characterization failed (exit {rc}): {' | '.join(tail)} (log {REGEN_LOG})"
     print(f"\n[check] characterization: waited {time.monotonic() - t:.0f}s; {tail[-1] if tail else ''}")
@@ -178,10 +184,8 @@ def test_committed_liberty_equals_regenerated(rel, regen):
     assert diff is None, f"{rel} differs from the regenerated one at {diff}; re-run `python -m flintmux.char`"
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", [n for n in NAMES if checked_arc(CELLS[n])])
 def test_arc_resimulated_within_10_percent(name, resim):
-    if name not in resim:
-        pytest.skip(f"{name} has no combinational arc")
     spec = CELLS[name]
     arc, sim = resim[name]
     text = liberty.cell_lib_path(ROOT, name, TYP).read_text()
@@ -324,8 +328,8 @@ def simulate_clk_rise(spec, net: Path, slew: float, load: float, corner: str, wo
               ".end"]
     (workdir / "check.cir").write_text("\n".join(lines) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "check.cir"], capture_output=True, text=True, cwd=workdir, env=env)
-    (workdir / "check.log").write_text(r.stdout + r.stderr)
+    r = run(["ngspice", "-b", "check.cir"], cell=spec.name, step="lib-clk-arc", log=workdir / "check.log",
+            cwd=workdir, env=env, timeout=timeout_for("sim"))
     m = re.search(r"^d0\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
     assert m, f"independent deck failed, see {workdir / 'check.log'}"
     return float(m.group(1)) * 1e9

@@ -3,7 +3,6 @@ on Activ, GatPoly and Metal1 (XOR, 8 orientations, origin and bbox alignment), a
 the check flags kit cells copied under our names (copies built in build/ only)."""
 from __future__ import annotations
 
-import subprocess
 import sys
 
 import klayout.db as db
@@ -12,6 +11,7 @@ import pytest
 from flintmux.build import BUILD
 from flintmux.tech import LAYERS, kit_file
 from flintmux.template import ROOT, load as load_template
+from flintmux.tools import run
 from flintmux.xor import check, kit_cells, load_library, print_report
 
 DMG = BUILD / "damage" / "xor"
@@ -94,9 +94,9 @@ def test_near_copy_is_not_equal_but_closest():
 def test_cli_exit_status_on_a_copy():
     name = "flintmux_fake_sg13g2_einvn_2"
     path = _fake("stdcell_gds", "sg13g2_einvn_2", name)
-    r = subprocess.run([sys.executable, "-m", "flintmux.xor", "--gds", str(path)],
-                       capture_output=True, text=True, cwd=ROOT, timeout=300)
-    assert r.returncode == 1, r.stdout + r.stderr
+    r = run([sys.executable, "-m", "flintmux.xor", "--gds", str(path)], cell=name, step="xor",
+            log=BUILD / "xor" / f"{name}.cli.log", cwd=ROOT)
+    assert r.returncode == 1, r.stdout
     assert "EQUAL" in r.stdout and "sg13g2_einvn_2" in r.stdout
 
 
