@@ -169,10 +169,82 @@ def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     for log in run_dir.glob("*.log"):
         text += log.read_text(errors="replace")
     if "Netlists don't match" in text or "Comparison mode: FAIL" in text:
-        return LvsResult(False, "netlists don't match", run_dir)
+        dbs = sorted(run_dir.glob("*.lvsdb"))
+        why = first_mismatch(dbs[0]) if dbs else f"no .lvsdb written; see {run_dir / 'run_lvs.out'}"
+        return LvsResult(False, f"netlists don't match: {why}", run_dir)
     if "Congratulations! Netlists match" in text:
         return LvsResult(True, "match", run_dir)
     return LvsResult(False, f"no LVS verdict (see {run_dir / 'run_lvs.out'})", run_dir)
+
+
+# parameters the kit deck compares on MOSFETs (AS/AD/PS/PD are extracted, not compared)
+LVS_PARAMS = ("W", "L")
+
+
+def _device_text(d: db.Device, side: str) -> str:
+    name = d.expanded_name()
+    if side == "schematic" and not name.startswith("$"):
+        name = "M" + name          # the reader strips the CDL element letter (MN0 -> N0)
+    return f"{side} {name}"
+
+
+def first_mismatch(lvsdb: Path) -> str:
+    """The first thing the kit LVS could not pair, read from its .lvsdb cross-reference:
+    a device and the parameter that differs ("W 0.64 vs 0.66 (layout vs schematic)"),
+    a device on one side only, else a net or pin. One line, ending with the lvsdb path."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    Match = db.NetlistCrossReference.Match
+    found = []
+    for cp in xref.each_circuit_pair():
+        cname = (cp.first() or cp.second()).name
+        for dp in xref.each_device_pair(cp):
+            if dp.status() == Match:
+                continue
+            a, b = dp.first(), dp.second()
+            if a and b:
+                cls = a.device_class()
+                diffs = []
+                for pd in cls.parameter_definitions():
+                    if pd.name in LVS_PARAMS:
+                        va, vb = a.parameter(pd.id()), b.parameter(pd.id())
+                        if abs(va - vb) > 1e-6 * max(abs(va), abs(vb), 1e-9):
+                            diffs.append(f"{pd.name} {va:.4g} vs {vb:.4g} (layout vs schematic)")
+                what = "; ".join(diffs) or "terminals differ"
+                found.append(f"{cname}: device {_device_text(b, 'schematic')} / {_device_text(a, 'layout')} "
+                             f"({cls.name}): {what}")
+            else:
+                d, side = (a, "layout") if a else (b, "schematic")
+                ps = ", ".join(f"{pd.name} {d.parameter(pd.id()):.4g}"
+                               for pd in d.device_class().parameter_definitions() if pd.name in LVS_PARAMS)
+                other = "schematic" if a else "layout"
+                found.append(f"{cname}: device {_device_text(d, side)} ({d.device_class().name}, {ps}) "
+                             f"has no {other} counterpart")
+            break
+        if found:
+            break
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() != Match:
+                a, b = np_.first(), np_.second()
+                found.append(f"{cname}: net layout {a.expanded_name() if a else '-'} vs schematic "
+                             f"{b.expanded_name() if b else '-'} does not match")
+                break
+        if found:
+            break
+        for pp in xref.each_pin_pair(cp):
+            a, b = pp.first(), pp.second()
+            if pp.status() != Match or a is None or b is None:
+                # a top port on one side only (the deck's flag_missing_ports): e.g. a pin label
+                # left on a piece of metal no longer joined to the net it named
+                found.append(f"{cname}: pin {(a or b).expanded_name()} is a port of the "
+                             f"{'layout' if a else 'schematic'} only" if not (a and b) else
+                             f"{cname}: pin layout {a.expanded_name()} vs schematic {b.expanded_name()} "
+                             "does not match")
+                break
+        if found:
+            break
+    return (found[0] if found else "no mismatching device, net or pin in the cross-reference") + f" (see {lvsdb})"
 
 
 # ---------------------------------------------------------------- EXT ---------

@@ -10,6 +10,9 @@ A summary table of damage x check is printed at the end of the run.
 """
 from __future__ import annotations
 
+import re
+from pathlib import Path
+
 import pytest
 
 from conftest import record_damage
@@ -22,6 +25,7 @@ from flintmux.verify import extract, run_drc, run_lvs
 
 NAMES = sorted(CELLS)
 DMG = BUILD / "damage" / "matrix"
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -50,6 +54,7 @@ def test_gate_contact_removed_caught_by_lvs(name, gds):
     res = run_lvs(name, out, CELLS[name].cdl, DMG / "contact" / f"lvs_{name}")
     record_damage(name, "contact", "LVS" if not res.ok else "MISSED")
     assert not res.ok, f"LVS passed {name} with the gate contact at ({x}, {y}) removed"
+    assert re.search(r": (device|net|pin) ", res.message), f"LVS message names nothing: {res.message}"
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -69,3 +74,20 @@ def test_inputs_swapped_caught_by_sim(name, gds):
         caught = True
     record_damage(name, f"swap {a}/{b}", "SIM" if caught else "MISSED")
     assert caught, f"extracted sim passed {name} with {a} and {b} swapped"
+
+
+def test_cdl_width_change_named_by_lvs(gds):
+    """The LVS failure names the device and the parameter, read from the lvsdb: a copy of
+    mux2tg_1's CDL with MN0 at W 0.66 (tests/cases/cdl_mux2tg_1_w066.txt) against the layout's 0.64."""
+    name = "flintmux_mux2tg_1"
+    old, new = (CASES / "cdl_mux2tg_1_w066.txt").read_text().splitlines()[:2]
+    src = CELLS[name].cdl.read_text()
+    assert old in src, f"{CELLS[name].cdl} has no line {old!r}; update the case file"
+    bad = DMG / "cdl_w" / f"{name}.cdl"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(src.replace(old, new, 1))
+    res = run_lvs(name, gds[name], bad, DMG / "cdl_w" / "lvs")
+    record_damage(name, "cdl-W", "LVS" if not res.ok else "MISSED")
+    assert not res.ok, "LVS passed a CDL whose MN0 is 0.66 um wide against a 0.64 um layout"
+    assert "device schematic MN0" in res.message and "W 0.64 vs 0.66" in res.message, res.message
+    assert "\n" not in res.message and ".lvsdb" in res.message, res.message
