@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 TOOLS   := ngspice magic netgen iverilog verilator openroad sta klayout
 PYBASE  ?= python3.11
 
-.PHONY: all setup tools check test build drc lvs sim block char clean
+.PHONY: all setup tools check test build views views-liberty drc lvs sim block char release unmet clean
 
 all: build
 
@@ -29,9 +29,21 @@ tools:
 
 setup: $(VENV)/.installed tools
 
+# build writes only build/: GDS, and the views regenerated from it (build/views/cells/<name>/)
 build: setup
 	@$(PY) -m flintmux build
 	@$(PY) -m flintmux.lef
+	@$(PY) -m flintmux.datasheet
+
+# the deliberate update of the committed views (review the diff, then commit):
+# LEF from the layout and datasheets from the committed Liberty/LEF into cells/<name>/
+views: build
+	@$(PY) -m flintmux.lef --commit
+	@$(PY) -m flintmux.datasheet --commit
+
+# the committed Liberty (cells/*/*.lib, lib/*.lib): characterize and write them (tens of minutes)
+views-liberty: setup
+	@$(PY) -m flintmux.char --commit
 
 drc lvs sim: setup
 	@$(PY) -m flintmux $@
@@ -40,7 +52,7 @@ drc lvs sim: setup
 block: setup
 	@$(PY) -m flintmux.block
 
-# Liberty from our own ngspice runs: cells/<name>/<name>_<corner>.lib and lib/flintmux_<corner>.lib
+# Liberty from our own ngspice runs into build/views/ (cells/<name>/<name>_<corner>.lib, lib/flintmux_<corner>.lib)
 char: setup
 	@$(PY) -m flintmux.char
 
