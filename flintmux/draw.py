@@ -94,6 +94,10 @@ class RowCell:
     def label(self, net: str, layer: str, box: tuple[float, float, float, float],
               direction: str = "INPUT", use: str = "SIGNAL") -> None:
         """Pin shape on <layer>.pin and a text on <layer>.text (what run_lvs.py reads)."""
+        want = self.rowt.rail_layer if use in ("POWER", "GROUND") else self.rowt.pin_layer
+        if layer != want:
+            raise ValueError(f"{self.name}: pin {net} on {layer}; the template puts "
+                             f"{'rails' if use != 'SIGNAL' else 'pins'} on {want}")
         x0, y0, x1, y1 = box
         self.rect(layer + ".pin", x0, y0, x1, y1)
         t = db.Text(net, db.Trans(db.Vector(round((x0 + x1) / 2 / DBU), round((y0 + y1) / 2 / DBU))))
@@ -104,10 +108,16 @@ class RowCell:
     def frame(self) -> None:
         """prBoundary, VDD/VSS rails with their ties, NWell and the tie implants."""
         r, w, h = self.rowt, self.width, self.height
+        if r.tap_policy != "taps-in-rails":
+            raise ValueError(f"template tap_policy {r.tap_policy!r}: the row frame draws only "
+                             "'taps-in-rails' (ties under both rails)")
+        if r.rail_layer != "Metal1":
+            raise ValueError(f"template rail_layer {r.rail_layer!r}: the tie contacts (Cont) land on "
+                             "Metal1 only, so the rails must be Metal1")
         self.rect("prBoundary", 0, 0, w, h)
         rw, ta = r.rail_width / 2, r.tap_active_half
         for yc in (0.0, h):
-            self.rect("Metal1", 0, yc - rw, w, yc + rw)
+            self.rect(r.rail_layer, 0, yc - rw, w, yc + rw)
             self.rect("Activ", 0, yc - ta, w, yc + ta)
             for i in range(self.sites):
                 self.cont(snap((i + 0.5) * r.site_width), yc)
@@ -116,8 +126,8 @@ class RowCell:
         self.rect("pSD", -e, -ta - e, w + e, ta + e)
         ne = R["NW.e"]
         self.rect("NWell", -ne, r.nwell_bottom, w + ne, h + ta + ne)
-        self.label("VSS", "Metal1", (0, -rw, w, rw), "INOUT", "GROUND")
-        self.label("VDD", "Metal1", (0, h - rw, w, h + rw), "INOUT", "POWER")
+        self.label("VSS", r.rail_layer, (0, -rw, w, rw), "INOUT", "GROUND")
+        self.label("VDD", r.rail_layer, (0, h - rw, w, h + rw), "INOUT", "POWER")
 
     def pmos_implant(self, p_bottom: float) -> None:
         """pSD over the PMOS strip: from the gate enclosure up to the NWell tie."""

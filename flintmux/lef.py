@@ -464,6 +464,8 @@ def main(argv=None) -> int:
                 if diff:
                     stale.append(spec.name)
                     print(f"[lef]   {spec.name:24s} STALE: {diff}")
+                else:
+                    print(f"[lef]   {spec.name:24s} committed = regenerated")
                 continue
             out = generate(spec, out=lef_path(spec) if a.commit else None)
             print(f"[lef]   {spec.name:24s} {out}  ({time.monotonic() - t:.1f}s)")

@@ -45,8 +45,9 @@ class Row:
     nmos_bottom: float
     pmos_top: float
     nwell_bottom: float
-    m1_pitch: float
-    m2_pitch: float
+    rail_layer: str                 # the VDD/VSS rails (draw.RowCell.frame)
+    pin_layer: str                  # every signal pin (draw.RowCell.label refuses another layer)
+    tap_policy: str                 # draw.RowCell.frame draws "taps-in-rails" and refuses any other
 
 
 @dataclass(frozen=True)
@@ -67,7 +68,10 @@ class Slice:
 @lru_cache(maxsize=None)
 def row(path: Path = TEMPLATE) -> Row:
     t = load(path)["row"]
-    return Row(**{k: float(t[k]) for k in Row.__dataclass_fields__})
+    missing = [k for k in Row.__dataclass_fields__ if k not in t]
+    if missing:
+        raise FlowError(f"{path}: [row] lacks {', '.join(missing)}")
+    return Row(**{k: (str if f.type == "str" else float)(t[k]) for k, f in Row.__dataclass_fields__.items()})
 
 
 def slice_canvas(path: Path = TEMPLATE, io_lef: Path | None = None) -> Slice:

@@ -1,12 +1,15 @@
 """The template follows the kit: row numbers equal CoreSite; slice width follows the IO LEF."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
 
 from flintmux import template
 from flintmux.errors import FlowError
+from flintmux.lef import LefMacro, lef_path, parse_lef
+from flintmux.library import CELLS
 from flintmux.tech import kit_file
 
 CASES = Path(__file__).parent / "cases"
@@ -19,6 +22,69 @@ def coresite_mismatch(path: Path = template.TEMPLATE) -> str | None:
     r = template.row(path)
     return None if (r.site_width, r.height) == (w, h) else \
         f"template row {r.site_width} x {r.height} um, kit CoreSite {w} x {h} um"
+
+
+def kit_row_macros() -> dict[str, LefMacro]:
+    """Every kit sg13g2_stdcell macro on SITE CoreSite, parsed."""
+    t = template.load()
+    text = kit_file(t["kit"]["stdcell_lef"]).read_text()
+    site = t["row"]["site_name"]
+    bodies = [m.group(0) for m in re.finditer(r"^MACRO (\S+)$.*?^END \1$", text, re.S | re.M)
+              if re.search(rf"^\s*SITE {site} ;", m.group(0), re.M)]
+    macros = parse_lef("\n".join(bodies))
+    assert len(macros) > 80, f"only {len(macros)} kit macros on {site}"
+    return macros
+
+
+def rails(mac) -> dict[str, set[tuple[str, float, float]]]:
+    """Per supply pin: (layer, width, centre y) of each RECT spanning the whole macro width."""
+    w = mac.size[0]
+    return {p: {(layer, round(y1 - y0, 3), round((y0 + y1) / 2, 3))
+                for layer, (x0, y0, x1, y1) in mac.pins.get(p, []) if x0 <= 0 and x1 >= w}
+            for p in ("VDD", "VSS")}
+
+
+def kit_row_mismatch(path: Path = template.TEMPLATE) -> list[str]:
+    """What the template's row says differently from the kit's CoreSite macros: the rail layer,
+    width and centring (VSS on y=0, VDD on y=height) and the signal pin layer."""
+    r = template.row(path)
+    want = {"VSS": {(r.rail_layer, r.rail_width, 0.0)}, "VDD": {(r.rail_layer, r.rail_width, r.height)}}
+    bad = []
+    for name, mac in kit_row_macros().items():
+        for p, got in rails(mac).items():
+            if got != want[p]:
+                bad.append(f"{name} {p} rail {sorted(got)} vs template {sorted(want[p])}")
+        for p, rects in mac.pins.items():
+            if p not in ("VDD", "VSS") and r.pin_layer not in {layer for layer, _ in rects}:
+                bad.append(f"{name} pin {p} has no {r.pin_layer} shape (template pin_layer)")
+    return bad
+
+
+def test_template_rails_and_pins_match_kit_macros():
+    bad = kit_row_mismatch()
+    assert not bad, f"{len(bad)} kit macros disagree with the template:\n" + "\n".join(bad[:10])
+
+
+@pytest.mark.parametrize("key,old,new,expect", [
+    ("rail_width", "rail_width  = 0.44", "rail_width  = 0.40", "rail [('Metal1', 0.44, 0.0)] vs template [('Metal1', 0.4, 0.0)]"),
+    ("rail_layer", 'rail_layer  = "Metal1"', 'rail_layer  = "Metal2"', "vs template [('Metal2', 0.44, 3.78)]"),
+    ("pin_layer", 'pin_layer   = "Metal1"', 'pin_layer   = "Metal2"', "has no Metal2 shape (template pin_layer)"),
+])
+def test_changed_rail_or_pin_layer_is_caught(key, old, new, expect, tmp_path):
+    src = template.TEMPLATE.read_text()
+    assert old in src, f"template no longer has {old!r}"
+    bad = tmp_path / "flintmux.toml"
+    bad.write_text(src.replace(old, new, 1))
+    found = kit_row_mismatch(bad)
+    assert any(expect in b for b in found), found[:3]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_our_rails_meet_kit_rails(name):
+    """Our committed LEF's rails are the kit's: same layer, width and centre (rails abut)."""
+    ours = rails(parse_lef(lef_path(CELLS[name]).read_text())[name])
+    kit = rails(kit_row_macros()["sg13g2_inv_1"])
+    assert ours == kit, f"{name}: rails {ours} vs kit sg13g2_inv_1 {kit}"
 
 
 def test_row_matches_kit_coresite():
