@@ -32,14 +32,14 @@ setup: $(VENV)/.installed tools
 # build writes only build/: GDS, and the views regenerated from it (build/views/cells/<name>/)
 build: setup
 	@$(PY) -m flintmux build
-	@$(PY) -m flintmux.lef
-	@$(PY) -m flintmux.datasheet
+	@$(PY) -m flintmux.views.lef
+	@$(PY) -m flintmux.views.datasheet
 
 # the deliberate update of the committed views (review the diff, then commit):
 # LEF from the layout and datasheets from the committed Liberty/LEF into cells/<name>/
 views: build
-	@$(PY) -m flintmux.lef --commit
-	@$(PY) -m flintmux.datasheet --commit
+	@$(PY) -m flintmux.views.lef --commit
+	@$(PY) -m flintmux.views.datasheet --commit
 
 # the committed Liberty (cells/*/*.lib, lib/*.lib): characterize and write them (tens of minutes)
 views-liberty: setup

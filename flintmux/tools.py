@@ -17,7 +17,7 @@ import signal
 import subprocess
 from pathlib import Path
 
-from .errors import FlowError
+from flintmux.errors import FlowError
 
 # seconds; the slowest run measured in brackets
 TIMEOUTS = {

@@ -22,7 +22,7 @@ import numpy as np
 import pytest
 
 from bench import eye
-from flintmux.library import CELLS
+from flintmux.layout.library import CELLS
 
 SERMUX = sorted(n for n in CELLS if n.startswith("flintmux_sermux_"))
 CORNERS = ("typ", "slow")

@@ -8,15 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from flintmux.build import BUILD
-from flintmux.lef import (MACRO_STYLE, antenna, build_lef_path, check_against_layout, committed_difference,
-                          lef_path, lef_text,
-                          macro_text, move_pin_rect, parse_lef, read_layout)
-from flintmux.library import CELLS
-from flintmux.tech import kit_file
-from flintmux.template import load as load_template
+from flintmux.layout.build import BUILD
+from flintmux.views.lef import (MACRO_STYLE, antenna, build_lef_path, check_against_layout, committed_difference,
+                                lef_path, lef_text, macro_text, move_pin_rect, parse_lef, read_layout)
+from flintmux.layout.library import CELLS
+from flintmux.layout.tech import kit_file
+from flintmux.layout.template import load as load_template
 from flintmux.tools import run
-from flintmux.verify import need_tool
+from flintmux.verify.kit import need_tool
 
 NAMES = sorted(CELLS)
 OUT = BUILD / "lef"

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from flintmux import template
+from flintmux.layout import template
 from flintmux.errors import FlowError
-from flintmux.lef import LefMacro, lef_path, parse_lef
-from flintmux.library import CELLS
-from flintmux.tech import kit_file
+from flintmux.layout.library import CELLS
+from flintmux.layout.tech import kit_file
+from flintmux.views.lef import LefMacro, lef_path, parse_lef
 
 CASES = Path(__file__).parent / "cases"
 

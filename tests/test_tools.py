@@ -12,13 +12,13 @@ from pathlib import Path
 
 import pytest
 
-from flintmux import vlint
-from flintmux.build import BUILD, build_cell
+from flintmux.verify import vlint
+from flintmux.layout.build import BUILD, build_cell
 from flintmux.errors import FlowError
-from flintmux.library import CELLS
-from flintmux.template import ROOT
+from flintmux.layout.library import CELLS
+from flintmux.layout.template import ROOT
 from flintmux.tools import run
-from flintmux.verify import extract, run_drc, run_lvs
+from flintmux.verify.kit import extract, run_drc, run_lvs
 
 CELL = "flintmux_tinv_1"
 LIMIT = 1          # seconds, FLINTMUX_TIMEOUT for the planted hangs
@@ -90,7 +90,7 @@ def test_hanging_iverilog_and_verilator(hanging):
 
 def test_hanging_ngspice_functional_sim(hanging, tmp_path):
     """iverilog is the real one here (its fake is taken off PATH): the hang is ngspice's."""
-    from flintmux.funcsim import functional_check
+    from flintmux.verify.funcsim import functional_check
     for t in ("iverilog", "vvp"):
         (hanging / t).unlink()
     spec = CELLS[CELL]
@@ -133,7 +133,7 @@ def test_every_tool_call_goes_through_run():
     """No subprocess call outside flintmux.tools, except the characterization's ngspice pipe
     (a watchdog per command, flintmux.char.Ngspice) and the test session's background
     characterization (a Python process, waited on with a limit in tests/test_liberty.py)."""
-    allowed = {Path("flintmux/tools.py"), Path("flintmux/char.py"), Path("tests/conftest.py")}
+    allowed = {Path("flintmux/tools.py"), Path("flintmux/char/core.py"), Path("tests/conftest.py")}
     bad = []
     for folder in ("flintmux", "bench", "tests"):
         for p in sorted((ROOT / folder).rglob("*.py")):

@@ -19,11 +19,11 @@ from pathlib import Path
 
 import pytest
 
-from flintmux import libread as L
-from flintmux import viewcheck as V
-from flintmux.build import BUILD
-from flintmux.library import CELLS
-from flintmux.template import ROOT
+from flintmux.verify import crossviews as V
+from flintmux.views import libread as L
+from flintmux.layout.build import BUILD
+from flintmux.layout.library import CELLS
+from flintmux.layout.template import ROOT
 from flintmux.tools import run
 
 CASES = Path(__file__).parent / "cases"
@@ -152,12 +152,12 @@ def test_make_build_keeps_committed_views_and_lef_check_sees_a_template_change(t
     assert r.returncode == 0, r.stdout[-2000:]
     assert (repo / "build/views/cells/flintmux_tinv_1/flintmux_tinv_1.lef").is_file(), r.stdout[-2000:]
     assert _tree_digest(repo) == before, "make build changed committed files in cells/ or lib/"
-    r = run([venv / "bin/python", "-m", "flintmux.lef", "--check"], cell="repo copy", step="lef-check",
+    r = run([venv / "bin/python", "-m", "flintmux.views.lef", "--check"], cell="repo copy", step="lef-check",
             log=WORK / "lef_check.log", cwd=repo, env=env)
     assert r.returncode == 1, r.stdout
     stale = {ln.split()[1] for ln in r.stdout.splitlines() if "STALE" in ln}
     assert stale == set(CELLS), f"LEF check missed {sorted(set(CELLS) - stale)}:\n{r.stdout}"
     # and the same command on the real repository passes
-    r = run([venv / "bin/python", "-m", "flintmux.lef", "--check"], cell="repo", step="lef-check",
+    r = run([venv / "bin/python", "-m", "flintmux.views.lef", "--check"], cell="repo", step="lef-check",
             log=WORK / "lef_check_real.log", cwd=ROOT, env=env)
     assert r.returncode == 0, r.stdout

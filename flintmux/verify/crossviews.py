@@ -26,9 +26,9 @@ import random
 import re
 from pathlib import Path
 
-from . import libread as L
-from .errors import FlowError
-from .tools import run
+from flintmux.views import libread as L
+from flintmux.errors import FlowError
+from flintmux.tools import run
 
 # ----------------------------------------------------------------- Liberty expressions
 _TOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])")
@@ -281,7 +281,7 @@ def liberty_outputs(cell: L.Group, vectors: list[dict[str, int]]) -> list[dict[s
 def verilog_outputs(verilog: Path, module: str, ins: list[str], outs: list[str],
                     vectors: list[dict[str, int]], workdir: Path) -> list[dict[str, str]]:
     """The model's outputs after each vector (iverilog, 10 ns per vector)."""
-    from .vlint import kit_files
+    from flintmux.verify.vlint import kit_files
     workdir.mkdir(parents=True, exist_ok=True)
     body = []
     for k, vec in enumerate(vectors):

@@ -26,9 +26,9 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .tech import kit_file
-from .tools import run
-from .verify import need_tool
+from flintmux.layout.tech import kit_file
+from flintmux.tools import run
+from flintmux.verify.kit import need_tool
 
 KIT_V = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 KIT_UDP = "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"
