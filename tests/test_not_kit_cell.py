@@ -28,7 +28,7 @@ def test_no_cell_equals_a_kit_cell(gds):
         print_report(rep, fh)
     print_report(rep)
     assert set(rep.closest) == set(gds)
-    assert rep.ok, "flintmux cell(s) equal to kit cells:\n" + "\n".join(m.line() for m in rep.equal)
+    assert rep.ok, "flintmux cell(s) equal or near kit cells:\n" + "\n".join(m.line() for m in rep.equal + rep.near)
 
 
 def _fake(kit_gds_key: str, kit_cell: str, name: str, trans: db.Trans = db.Trans(),
@@ -80,15 +80,36 @@ def test_renamed_kit_copy_is_flagged(key, kit_cell, trans, hier):
     assert rep.closest[name].total == 0
 
 
-def test_near_copy_is_not_equal_but_closest():
-    """One Metal1 shape moved by 5 nm: not equal, and the kit original is the closest cell."""
+def test_near_copy_is_flagged():
+    """One Metal1 shape moved by 5 nm: not equal, but a near copy of the kit original."""
     name = "flintmux_fake_near_einvn_2"
     path = _fake("stdcell_gds", "sg13g2_einvn_2", name, nudge_metal1=5)
     rep = check(load_library(path, "flintmux", [name]))
     m = rep.closest[name]
-    assert rep.ok, [x.line() for x in rep.equal]
+    assert not rep.equal, [x.line() for x in rep.equal]
     assert m.kit == "sg13g2_stdcell/sg13g2_einvn_2" and m.xor["Activ"] == 0 and m.xor["GatPoly"] == 0
     assert 0 < m.um2() < 0.05, m.line()
+    assert not rep.ok and rep.near == [m], "a kit cell with one shape moved by 5 nm passed the XOR check"
+
+
+def test_kit_mux2_1_plus_sliver_is_flagged():
+    """The kit's mux2_1 geometry plus a 0.01 x 0.44 um Metal1 sliver (made here from the kit GDS,
+    never committed) is flagged as a near copy, by the check and by the command line."""
+    name = "flintmux_fake_mux2_1_sliver"
+    path = _fake("stdcell_gds", "sg13g2_mux2_1", name)
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(name)
+    w = top.bbox().width()
+    top.shapes(ly.layer(*LAYERS["Metal1"])).insert(db.Box(w + 500, 1000, w + 510, 1440))   # 10 x 440 nm, apart
+    ly.write(str(path))
+    rep = check(load_library(path, "flintmux", [name]))
+    m = rep.closest[name]
+    assert not rep.equal and abs(m.um2() - 0.0044) < 1e-6, m.line()
+    assert rep.near == [m] and m.kit == "sg13g2_stdcell/sg13g2_mux2_1", m.line()
+    r = run([sys.executable, "-m", "flintmux.verify.xor", "--gds", str(path)], cell=name, step="xor",
+            log=BUILD / "xor" / f"{name}.cli.log", cwd=ROOT)
+    assert r.returncode == 1 and "NEAR COPY" in r.stdout, r.stdout
 
 
 def test_cli_exit_status_on_a_copy():

@@ -5,7 +5,11 @@ sg13g2_io libraries by a KLayout XOR of Activ (1/0), GatPoly (5/0) and Metal1
 (8/0), flattened and merged, in all 8 orientations (4 rotations, each with and
 without a mirror), aligned at the origin and by bounding box. A pair is EQUAL
 when the XOR area is 0 on all three layers for some orientation and alignment;
-any equal pair fails the check. The closest pair and its XOR area are printed.
+any equal pair fails the check. So does a NEAR copy: a cell whose XOR against some
+kit cell is below NEAR_FRACTION of its own area on the three layers (a kit cell
+plus a sliver is not our own layout). The closest pair and its XOR area are printed.
+Our own cells sit at 0.55-0.71 of their area from the closest kit cell (Dec 2026),
+a kit cell with a 0.01 x 0.44 um sliver at ~0.0004.
 
 What "equal" needs, and why the search is still exact while fast:
 
@@ -39,6 +43,9 @@ from flintmux.layout.tech import LAYERS, kit_file
 from flintmux.layout.template import load as load_template
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+# a cell closer than this fraction of its own (Activ + GatPoly + Metal1) area to a kit cell
+# is a near copy; own drawings measure 0.55 or more
+NEAR_FRACTION = 0.25
 DBU = 0.001
 # (rotation in quarter turns, mirror about x before rotating)
 ORIENTATIONS = [(r, m) for m in (False, True) for r in range(4)]
@@ -112,6 +119,7 @@ class Match:
     orient: str
     align: str
     xor: dict[str, int]                # per layer, dbu^2
+    fraction: float | None = None      # XOR / our cell's area on the XOR layers (set by check)
 
     @property
     def total(self) -> int:
@@ -126,8 +134,9 @@ class Match:
 
     def line(self) -> str:
         per = ", ".join(f"{l} {a * DBU * DBU:.4f}" for l, a in self.xor.items())
+        frac = "" if self.fraction is None else f" = {self.fraction:.4f} of its area"
         return (f"{self.ours} ~ {self.kit} [{self.orient}, {self.align} aligned]: "
-                f"XOR {self.um2():.4f} um2 ({per})")
+                f"XOR {self.um2():.4f} um2{frac} ({per})")
 
 
 def xor_pair(a: Geo, b: Geo, best: int | None = None) -> tuple[Match | None, int]:
@@ -161,6 +170,7 @@ def xor_pair(a: Geo, b: Geo, best: int | None = None) -> tuple[Match | None, int
 class Report:
     closest: dict[str, Match]          # per our cell
     equal: list[Match]
+    near: list[Match]                  # closest XOR below NEAR_FRACTION of the cell's area, not equal
     pairs: int
     exact: int
     same_bbox: int
@@ -168,7 +178,7 @@ class Report:
 
     @property
     def ok(self) -> bool:
-        return not self.equal
+        return not self.equal and not self.near
 
     def overall(self) -> Match:
         return min(self.closest.values(), key=lambda m: m.total)
@@ -177,7 +187,7 @@ class Report:
 def check(ours: dict[str, Geo], kit: dict[str, Geo] | None = None) -> Report:
     t0 = time.monotonic()
     kit = kit if kit is not None else kit_cells()
-    closest, equal, exact, same_bbox = {}, [], 0, 0
+    closest, equal, near, exact, same_bbox = {}, [], [], 0, 0
     for name, a in ours.items():
         lb = sorted(((sum(abs(a.area[l] - b.area[l]) for l in XOR_LAYERS), k) for k, b in kit.items()))
         adims = sorted((a.bbox.width(), a.bbox.height()))
@@ -195,7 +205,11 @@ def check(ours: dict[str, Geo], kit: dict[str, Geo] | None = None) -> Report:
         if best is None:
             raise FlowError(f"{name}: no kit cell compared (empty kit library?)")
         closest[name] = best
-    return Report(closest, equal, len(ours) * len(kit), exact, same_bbox, time.monotonic() - t0)
+        own = sum(a.area.values())
+        best.fraction = best.total / own if own else 0.0
+        if not best.equal and best.total < NEAR_FRACTION * own:
+            near.append(best)
+    return Report(closest, equal, near, len(ours) * len(kit), exact, same_bbox, time.monotonic() - t0)
 
 
 def our_cells(names: list[str] | None = None) -> dict[str, Geo]:
@@ -214,11 +228,13 @@ def print_report(rep: Report, out=sys.stdout) -> None:
     print(f"[xor]   closest pair overall: {o.line()}", file=out)
     print(f"[xor]   {rep.pairs} pairs x 8 orientations x 2 alignments; {rep.exact} placements XOR-ed "
           f"exactly ({rep.same_bbox} pairs with same bbox size); {rep.seconds:.1f}s", file=out)
-    if rep.equal:
-        for m in rep.equal:
-            print(f"[xor]   EQUAL: {m.line()}", file=out)
-    else:
-        print("[xor]   no flintmux cell equals a kit cell on Activ, GatPoly and Metal1", file=out)
+    for m in rep.equal:
+        print(f"[xor]   EQUAL: {m.line()}", file=out)
+    for m in rep.near:
+        print(f"[xor]   NEAR COPY (XOR below {NEAR_FRACTION:g} of the cell's area): {m.line()}", file=out)
+    if rep.ok:
+        print(f"[xor]   no flintmux cell equals or nearly equals (XOR < {NEAR_FRACTION:g} of its area) "
+              "a kit cell on Activ, GatPoly and Metal1", file=out)
 
 
 def main(argv=None) -> int:
