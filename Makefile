@@ -56,6 +56,17 @@ block: setup
 char: setup
 	@$(PY) -m flintmux.char
 
+# a versioned bundle (LEF, Liberty, Verilog, CDL, GDS, datasheets) in build/release/; refused
+# with one line while reports/unmet.toml lists a figure not met
+release: setup
+	@$(PY) -m flintmux.verify.unmet --gate
+	@$(PY) -m flintmux build >/dev/null
+	@$(PY) -m flintmux.views.release
+
+# the unmet list (reports/unmet.toml) and every goal check measured now
+unmet: setup
+	@$(PY) -m flintmux.verify.unmet --measure
+
 check: setup
 	@$(PY) -m pytest -p no:cacheprovider tests
 

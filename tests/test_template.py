@@ -10,6 +10,7 @@ from flintmux.layout import template
 from flintmux.errors import FlowError
 from flintmux.layout.library import CELLS
 from flintmux.layout.tech import kit_file
+from flintmux.verify.unmet import key_read
 from flintmux.views.lef import LefMacro, lef_path, parse_lef
 
 CASES = Path(__file__).parent / "cases"
@@ -124,3 +125,29 @@ def test_missing_io_macro_is_one_clear_error(tmp_path):
     lef.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
     with pytest.raises(FlowError, match="not found in"):
         template.slice_canvas(io_lef=lef)
+
+
+# ----------------------------------------------------------------- every key is read
+# [row] numbers are read by the row canvas or the generators; [kit] file names by the flow or
+# its checks. [slice] keys wait for the slice generators: a goal in the unmet list
+# (flintmux/verify/unmet.py, "template [slice] keys read by a slice generator").
+# section: (folders searched, files that do not count: the loader for numbers, this test)
+READERS = {"row": (("flintmux",), ("flintmux/layout/template.py",)),
+           "kit": (("flintmux", "tests"), ("tests/test_template.py",))}
+
+
+def unread_keys(path: Path = template.TEMPLATE) -> list[str]:
+    t = template.load(path)
+    return [f"[{sec}] {k}" for sec, (folders, skip) in READERS.items() for k in t[sec]
+            if not key_read(k, folders=folders, skip=skip)]
+
+
+def test_every_row_and_kit_key_is_read():
+    assert not unread_keys(), f"template keys no code reads (wire them or remove them): {unread_keys()}"
+
+
+def test_unread_key_is_caught(tmp_path):
+    src = template.TEMPLATE.read_text()
+    bad = tmp_path / "flintmux.toml"
+    bad.write_text(src.replace("[row]\n", "[row]\nwell_tap_pitch = 7.0\n", 1))
+    assert unread_keys(bad) == ["[row] well_tap_pitch"]
