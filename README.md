@@ -26,14 +26,25 @@ Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta kl
 | target | what it does |
 |---|---|
 | `setup` | creates `.venv` (git-ignored) and installs `requirements.txt` (every package pinned); checks kit and tools |
-| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`) |
+| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`), and the LEF and datasheets into `build/views/cells/<name>/`; it never writes `cells/` or `lib/` |
+| `views` | the deliberate update of the committed views: LEF (`python -m flintmux.views.lef --commit`) and datasheets (`python -m flintmux.views.datasheet --commit`) into `cells/<name>/`; review the diff, then commit |
+| `views-liberty` | characterizes and writes the committed Liberty (`python -m flintmux.char --commit`: `cells/*/*.lib`, `lib/*.lib`; tens of minutes) |
+| `char` | characterizes into `build/views/` (compare with the committed files before `views-liberty`) |
 | `drc` | one batched GDS with every cell as an abutment array, the kit's `run_drc.py --no_density`; counts violations from the `.lyrdb` |
 | `lvs` | the kit's `run_lvs.py` for each cell against `cells/<name>/<name>.cdl` |
 | `sim` | Magic extraction, then the extracted netlist in ngspice against the Verilog model at typ and slow |
 | `check` | all of the above and the harness's own failure proofs, as pytest tests, with a summary table |
+| `unmet` | every goal check measured now against the unmet list (`python -m flintmux.verify.unmet --measure`) |
+| `release` | a versioned bundle (LEF, Liberty, Verilog, CDL, GDS, datasheets) in `build/release/flintmux-<version>/` and `.tar.gz`; refused with one line while `reports/unmet.toml` holds a row |
 | `clean` | removes `build/` |
 
 `python -m flintmux {build,drc,lvs,sim} [CELL ...]` runs one step on chosen cells.
+
+Committed views and regenerated ones are kept apart so a check can fail: `make check`
+compares the committed `cells/<name>/<name>.lef`, `datasheet.md` and `*.lib` (and `lib/`)
+with the ones regenerated from source into `build/`; nothing but `make views` /
+`make views-liberty` writes the committed files (`python -m flintmux.views.lef --check`
+compares the LEF alone).
 
 ## Layout
 
@@ -45,10 +56,13 @@ Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta kl
                              canvas), generators/ (one per cell family: place / route / add_pins),
                              library (the cell list), vectors (functional stimuli), build (GDS)
       verify/                layer 2: kit (kit DRC, kit LVS, Magic extraction), funcsim (extracted SPICE
-                             vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog)
-      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet
+                             vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog),
+                             crossviews (Liberty arcs vs specify, Liberty function vs Verilog),
+                             unmet (the unmet list and its goal checks)
+      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, release (bundle)
       char/                  layer 3: core (our ngspice characterization -> views.liberty), prbs
       block/                 layer 4: flow (the tx4 block through ORFS, DRC, LVS, STA, SDF sim)
+      tools.py               foundation: every external tool call (timeout, log, one error line)
       __main__.py            the command line on top: python -m flintmux {build,drc,lvs,sim}
     cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
@@ -88,6 +102,51 @@ records its cell's generator and why.
   25 C; slow = `mos_ss`, 1.08 V, 125 C. Tri-state outputs are judged Z when a copy
   with a weak pull-up and a copy with a weak pull-down disagree.
 
+## Checks that cannot be fooled (issue 14)
+
+Each is shown to fail by a test that plants the damage in a copy (`tests/cases/plants.toml`
+and the other case files), never in a committed file:
+
+- Template against the kit: the [row] rail layer, width and centring equal the VDD/VSS
+  rails of every kit CoreSite macro in `sg13g2_stdcell.lef`, and every kit signal pin has a
+  shape on the template's pin layer (`tests/test_template.py`; rail_width 0.40, rail or pin
+  layer Metal2 are caught). `rail_layer`, `pin_layer` and `tap_policy` are read by the row
+  frame (`layout/draw.py`), which refuses values it cannot draw; every [row] and [kit] key is
+  read by some module (a test), and the [slice] keys wait for the slice generators (a row of
+  the unmet list). rail_width 0.40 in a repository copy also makes every committed LEF stale
+  after `make build` (`tests/test_views.py`).
+- Verilog specify against Liberty (`verify/crossviews.py`): each Liberty arc maps to one
+  specify entry: combinational and three-state arcs to `(P => O)`, `rising_edge`/`falling_edge`
+  to `(posedge|negedge CK => (O +: D))` with D the ff's `next_state`, `setup_rising` to
+  `$setup(D, posedge CK, ..)`, `hold_falling` to `$hold(negedge CK, D, ..)`. Missing, extra and
+  unreadable entries fail, for every per-cell and library Liberty file.
+- Liberty `function`/`three_state` against the Verilog model in iverilog over the whole truth
+  table; a cell with `ff` groups is driven through a fixed 200-step walk of clock and data
+  changes while the Liberty side keeps the ff states.
+- XOR against every kit cell (`verify/xor.py`): an equal cell fails, and so does a near copy,
+  whose XOR on Activ/GatPoly/Metal1 is below 0.25 of its own area on those layers (ours sit at
+  0.55-0.71; kit mux2_1 with a 0.01 x 0.44 um sliver at 0.0004).
+- Every external tool call goes through `flintmux/tools.py`: a per-step timeout (`TIMEOUTS`;
+  `FLINTMUX_TIMEOUT=<s>` overrides them all), output in a log, and on a hang the tool's process
+  group killed and one line `<cell>: <step>: <tool> did not finish within N s (killed); see <log>`.
+  The characterization's ngspice pipe has a watchdog per command. A test puts sleeping fake
+  tools on PATH; another finds any subprocess call outside `tools.run`.
+- LVS failures name the first mismatching device and parameter (`W 0.64 vs 0.66 (layout vs
+  schematic)`), else net or pin, read from the kit deck's `.lvsdb` cross-reference.
+- No test is ever skipped or expected to fail: a missing kit, tool or cell is a failure that names it.
+
+## The unmet list
+
+`reports/unmet.toml` lists every goal figure the project claims and does not meet yet, one
+`[[unmet]]` table each with exactly `figure`, `goal`, `measured`, `command`, `issue`.
+`.ci/run` prints it after the test counts; `make release` refuses while it holds a row.
+`flintmux/verify/unmet.py` holds a small registry of goal checks, each reading a
+machine-checkable source (the max-rate table of `reports/eye.md`, our and the kit's Liberty,
+`reports/ci_time.toml`, the template) and returning met / measured. `tests/test_unmet.py`
+fails when a goal is not met and has no row, when a row's figure is met (remove it), when a
+row's measured value is not today's, or when a row has no goal check (register one).
+`python -m flintmux.verify.unmet --rows` prints the rows the checks call for.
+
 ## Packages named in the statement of work
 
 | package | status |
@@ -122,7 +181,7 @@ NMOS strip). Pins stay Metal1 bars of 0.26 um so the router can drop a Via1.
 
 ## Liberty (our own characterization)
 
-`python -m flintmux.char` (or `make char`) characterizes every cell from its **Magic-extracted layout netlist** with
+`python -m flintmux.char` (or `make char`, into `build/views/`; `--commit` / `make views-liberty` into the repository) characterizes every cell from its **Magic-extracted layout netlist** with
 ngspice and the kit models, one ngspice process per cell and corner, cells in
 parallel. The kit's own tables come from its pre-layout schematics, so our
 post-layout figures are the more honest ones and read 10-15 % slower for the
