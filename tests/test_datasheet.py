@@ -14,9 +14,9 @@ from flintmux.layout.library import CELLS
 def test_datasheet_matches_views(name):
     spec = CELLS[name]
     path = spec.folder / "datasheet.md"
-    assert path.is_file(), f"{path} missing; run `python -m flintmux.views.datasheet {name}` and commit it"
+    assert path.is_file(), f"{path} missing; run `python -m flintmux.views.datasheet --commit {name}` (or `make views`) and commit it"
     assert path.read_text() == render(spec), \
-        f"{path} is stale (Liberty/LEF changed); run `python -m flintmux.views.datasheet {name}` and commit it"
+        f"{path} is stale (Liberty/LEF changed); run `python -m flintmux.views.datasheet --commit {name}` (or `make views`) and commit it"
 
 
 def test_datasheet_is_one_page():

@@ -179,10 +179,10 @@ def resim():
 @pytest.mark.parametrize("rel", FILES, ids=[str(f) for f in FILES])
 def test_committed_liberty_equals_regenerated(rel, regen):
     committed, fresh = ROOT / rel, regen / rel
-    assert committed.is_file(), f"{rel} is not committed; run `python -m flintmux.char`"
+    assert committed.is_file(), f"{rel} is not committed; run `make views-liberty` (python -m flintmux.char --commit)"
     assert fresh.is_file(), f"characterization wrote no {rel}"
     diff = first_difference(committed.read_bytes(), fresh.read_bytes())
-    assert diff is None, f"{rel} differs from the regenerated one at {diff}; re-run `python -m flintmux.char`"
+    assert diff is None, f"{rel} differs from the regenerated one at {diff}; re-run `make views-liberty` (python -m flintmux.char --commit)"
 
 
 @pytest.mark.parametrize("name", [n for n in NAMES if checked_arc(CELLS[n])])

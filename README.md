@@ -188,7 +188,7 @@ post-layout figures are the more honest ones and read 10-15 % slower for the
 same circuit. Corners as the kit names them: typ_1p20V_25C (mos_tt),
 slow_1p08V_125C (mos_ss), fast_1p32V_m40C (mos_ff); kit units and thresholds
 (delay 50 %, slew 20-80 %). Output is byte-identical for the same source: after
-a generator change, rerun `make char` and commit the `.lib` files with it
+a generator change, rerun `make views-liberty` and commit the `.lib` files with it
 (`make check` compares them byte for byte, re-simulates one arc per cell within
 10 %, and has OpenSTA read every file). `make check` starts that
 characterization in the background at the beginning of the run (log
