@@ -143,3 +143,18 @@ def test_every_tool_call_goes_through_run():
                         and rel not in allowed:
                     bad.append(f"{rel}:{k}: {ln.strip()}")
     assert not bad, "tool calls without flintmux.tools.run:\n" + "\n".join(bad)
+
+
+def test_hanging_ngspice_in_characterization(hanging, tmp_path):
+    """The characterization's interactive ngspice pipe: its watchdog ends a hung command."""
+    from flintmux.char.core import Ngspice
+    work = tmp_path / CELL / "typ_1p20V_25C"
+    work.mkdir(parents=True)
+    (work / "deck.cir").write_text("* empty\n")
+    t = time.monotonic()
+    with pytest.raises(FlowError) as e:
+        Ngspice(work / "deck.cir", work, work / "ngspice.log")
+    assert time.monotonic() - t < LIMIT + 5
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith(f"{CELL} typ_1p20V_25C: characterization: ngspice did not finish"), msg
+    assert str(work / "ngspice.log") in msg

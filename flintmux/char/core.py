@@ -49,6 +49,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -189,7 +190,7 @@ class Ngspice:
         self.log = log.open("w")
         self.p = subprocess.Popen([exe, "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, cwd=workdir, env=env, bufsize=1,
-                                  preexec_fn=_die_with_parent)
+                                  preexec_fn=_die_with_parent, start_new_session=True)
         self.n = 0
         self.cmd("set num_threads=1", f"source {deck.name}")
         self.ntran = 0
@@ -203,7 +204,7 @@ class Ngspice:
         out = []
         # a hung ngspice is killed after the limit (flintmux.tools): readline then ends
         limit = timeout_for("ngspice-cmd")
-        watchdog = threading.Timer(limit, self.p.kill)
+        watchdog = threading.Timer(limit, self._kill)
         watchdog.start()
         try:
             while True:
@@ -224,6 +225,13 @@ class Ngspice:
                 out.append(line)
         finally:
             watchdog.cancel()
+
+    def _kill(self):
+        """The watchdog's end for a hung ngspice: its whole process group (own session)."""
+        try:
+            os.killpg(self.p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
 
     def meas(self, lines: list[str]) -> dict[str, float]:
         res = {}
