@@ -138,8 +138,8 @@ READERS = {"row": (("flintmux",), ("flintmux/layout/template.py",)),
 
 def unread_keys(path: Path = template.TEMPLATE) -> list[str]:
     t = template.load(path)
-    return [f"[{sec}] {k}" for sec, (folders, skip) in READERS.items() for k in t[sec]
-            if not key_read(k, folders=folders, skip=skip)]
+    return [f"[{sec}] {k}" for sec, (folders, exclude) in READERS.items() for k in t[sec]
+            if not key_read(k, folders=folders, exclude=exclude)]
 
 
 def test_every_row_and_kit_key_is_read():

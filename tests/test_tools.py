@@ -158,3 +158,13 @@ def test_hanging_ngspice_in_characterization(hanging, tmp_path):
     msg = str(e.value)
     assert "\n" not in msg and msg.startswith(f"{CELL} typ_1p20V_25C: characterization: ngspice did not finish"), msg
     assert str(work / "ngspice.log") in msg
+
+
+def test_no_test_is_left_out():
+    """No pytest marker or call that passes a test over: a missing kit, tool or cell fails."""
+    words = ("sk" + "ip", "xf" + "ail")          # spelled apart so this file does not match itself
+    bad = [f"{p.relative_to(ROOT)}:{k}: {ln.strip()}" for p in sorted((ROOT / "tests").rglob("*"))
+           if p.is_file() and p.suffix in (".py", ".toml", ".txt", ".ini")
+           for k, ln in enumerate(p.read_text(errors="replace").splitlines(), 1) if any(w in ln for w in words)]
+    bad += [f"pytest.ini: {ln}" for ln in (ROOT / "pytest.ini").read_text().splitlines() if any(w in ln for w in words)]
+    assert not bad, "\n".join(bad)

@@ -193,7 +193,7 @@ def _slice_keys_read() -> tuple[bool, str]:
 
 
 def key_read(key: str, folders: tuple[str, ...] = ("flintmux",), within: str | None = None,
-             skip: tuple[str, ...] = ("flintmux/layout/template.py",)) -> list[str]:
+             exclude: tuple[str, ...] = ("flintmux/layout/template.py",)) -> list[str]:
     """Modules (outside the template loader) that read a template key by name (``.key`` or
     ``"key"``); with ``within``, only modules that also mention that name (e.g. the canvas)."""
     pat = re.compile(rf"\.{re.escape(key)}\b|[\"']{re.escape(key)}[\"']")
@@ -201,7 +201,7 @@ def key_read(key: str, folders: tuple[str, ...] = ("flintmux",), within: str | N
     for folder in folders:
         for p in sorted((ROOT / folder).rglob("*.py")):
             rel, text = str(p.relative_to(ROOT)), p.read_text()
-            if rel not in skip and pat.search(text) and (within is None or within in text):
+            if rel not in exclude and pat.search(text) and (within is None or within in text):
                 found.append(rel)
     return found
 
