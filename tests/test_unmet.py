@@ -28,7 +28,8 @@ def test_schema():
 
 def test_list_is_honest(results):
     bad = unmet.honesty(unmet.load(), results)
-    assert not bad, "reports/unmet.toml disagrees with the goal checks:\n" + "\n".join(bad)
+    assert not bad, ("reports/unmet.toml disagrees with the goal checks (`python -m flintmux.verify.unmet "
+                     "--write` rewrites it from them):\n" + "\n".join(bad))
 
 
 def test_met_figure_left_in_the_list_is_caught(results):

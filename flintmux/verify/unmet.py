@@ -277,6 +277,9 @@ def main(argv=None) -> int:
     g.add_argument("--gate", action="store_true", help="exit 1 with one line while the list holds a row")
     g.add_argument("--measure", action="store_true", help="run every goal check and print met / measured")
     g.add_argument("--rows", action="store_true", help="print the TOML rows the goal checks call for")
+    g.add_argument("--write", action="store_true",
+                   help="rewrite reports/unmet.toml with the rows the goal checks call for (keeps its header "
+                        "comment; refuses while a row has no goal check)")
     a = ap.parse_args(argv)
     try:
         rows = load()
@@ -287,10 +290,23 @@ def main(argv=None) -> int:
                       file=sys.stderr)
                 return 1
             return 0
-        if a.measure or a.rows:
+        if a.measure or a.rows or a.write:
             res = measure_all()
             if a.rows:
                 print(rows_for(res), end="")
+                return 0
+            if a.write:
+                orphans = [r["figure"] for r in rows if r["figure"] not in res]
+                if orphans:
+                    raise FlowError(f"rows without a goal check would be lost: {orphans}; register checks first")
+                head = []
+                for ln in UNMET.read_text().splitlines():
+                    if ln.startswith("#") or not ln.strip():
+                        head.append(ln)
+                    else:
+                        break
+                UNMET.write_text("\n".join(head).rstrip("\n") + "\n\n" + rows_for(res))
+                print(f"[unmet] {UNMET}: {len(load())} rows")
                 return 0
             for fig, (met, measured, goal) in res.items():
                 print(f"{'met    ' if met else 'NOT MET'}  {fig}: {measured} (goal {goal.goal})")

@@ -145,7 +145,8 @@ machine-checkable source (the max-rate table of `reports/eye.md`, our and the ki
 `reports/ci_time.toml`, the template) and returning met / measured. `tests/test_unmet.py`
 fails when a goal is not met and has no row, when a row's figure is met (remove it), when a
 row's measured value is not today's, or when a row has no goal check (register one).
-`python -m flintmux.verify.unmet --rows` prints the rows the checks call for.
+`python -m flintmux.verify.unmet --write` rewrites the rows from the checks (after a bench or
+Liberty update), refusing while a row has no registered check.
 
 ## Packages named in the statement of work
 
