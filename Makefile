@@ -33,6 +33,7 @@ setup: $(VENV)/.installed tools
 build: setup
 	@$(PY) -m flintmux build
 	@$(PY) -m flintmux.views.lef
+	@$(PY) -m flintmux.views.datasheet --pictures
 	@$(PY) -m flintmux.views.datasheet
 
 # the deliberate update of the committed views (review the diff, then commit):

@@ -34,7 +34,7 @@ def test_list_is_honest(results):
 
 def test_met_figure_left_in_the_list_is_caught(results):
     """A row for a goal that is met (mux2tg_1 beats sg13g2_mux2_1 today) must be removed."""
-    fig = "flintmux_mux2tg_1 area x delay vs best kit peer"
+    fig = "flintmux_mux2tg_1 area x delay vs the best kit mux (Liberty, typ and slow)"
     assert results[fig][0], f"{fig} is no longer met: pick another met goal for this test"
     row = dict(figure=fig, goal="x", measured=results[fig][1], command="x", issue="x")
     bad = unmet.honesty(unmet.load() + [row], results)
@@ -48,12 +48,16 @@ def test_unmet_goal_without_a_row_is_caught(results):
     assert len(bad) == 1 and rows[0]["figure"] in bad[0] and "has no row" in bad[0], bad
 
 
-def test_row_without_goal_check_and_stale_value_are_caught(results):
+def test_row_without_goal_check_stale_value_and_duplicate_are_caught(results):
     rows = [dict(r) for r in unmet.load()]
     rows[0]["measured"] = "9 Gb/s"
     rows.append(dict(figure="sermux eye height at 12 Gb/s", goal="x", measured="x", command="x", issue="x"))
+    peer = next(r for r in rows if " area x delay" in r["figure"])
+    rows.append(dict(peer, figure=peer["figure"] + " (again)"))
     bad = unmet.honesty(rows, results)
-    assert any("has no goal check" in b for b in bad) and any("update it" in b for b in bad), bad
+    assert any("measured by no goal check" in b for b in bad), bad
+    assert any("update it" in b and rows[0]["figure"] in b for b in bad), bad
+    assert any("keep one" in b for b in bad), bad
 
 
 def test_goal_check_reads_its_source(tmp_path, monkeypatch):
@@ -61,13 +65,14 @@ def test_goal_check_reads_its_source(tmp_path, monkeypatch):
     f = tmp_path / "ci_time.toml"
     f.write_text(unmet.CI_TIME.read_text().replace("seconds = ", "seconds = 1100 # was ", 1))
     monkeypatch.setattr(unmet, "CI_TIME", f)
-    met, measured = unmet._ci_time()
+    met, measured, keys = unmet._ci_time()
     assert met and measured.startswith("1100 s")
 
 
 @pytest.mark.parametrize("text,err", [
     ('[[unmet]]\nfigure = "a"\ngoal = "b"\nmeasured = "c"\ncommand = "d"\n', "want exactly"),
     ('[[unmet]]\nfigure = "a"\ngoal = "b"\nmeasured = "c"\ncommand = "d"\nissue = ""\n', "non-empty"),
+    ('[[unmet]]\nfigure = "a"\ngoal = "b"\nmeasured = 1.5\ncommand = "d"\nissue = 13\n', "non-empty"),
     ('[other]\nx = 1\n', "only [[unmet]]"),
 ])
 def test_schema_errors_are_one_line(text, err, tmp_path):

@@ -5,13 +5,16 @@
     python -m flintmux.verify.unmet --measure  # every registered goal: met or not, measured now
 
 ``reports/unmet.toml`` holds one ``[[unmet]]`` table per figure not met, with exactly
-the keys ``figure``, ``goal``, ``measured``, ``command``, ``issue`` (strings).
+the keys ``figure``, ``goal``, ``measured``, ``command``, ``issue`` (strings; issue may be
+the issue number).
 
 The list is kept honest against a small registry of goal checks (``GOALS`` below). Each
 goal check reads a machine-checkable source (a committed report table, the Liberty, a
-committed measurement file) and returns (met, measured). ``honesty()`` then requires:
-a goal that is not met has a row with that figure and the measured value of today;
-a row whose figure is met, or whose figure no goal check measures, is an error. A new
+committed measurement file) and returns (met, measured, the numbers that measure it
+today). A row belongs to the goal whose pattern its figure matches (rows written by
+others keep their wording and reasons). ``honesty()`` then requires: a goal that is not
+met has one row, whose ``measured`` quotes today's numbers; a row whose goal is met, or
+that no goal check measures, is an error. A new
 goal is one function added to ``GOALS``; a new row without one fails the test that
 calls ``honesty()`` (tests/test_unmet.py) until its check is registered.
 """
@@ -51,9 +54,11 @@ def load(path: Path = UNMET) -> list[dict[str, str]]:
         keys = set(r)
         if keys != set(KEYS):
             raise FlowError(f"{path}: row {k} ({r.get('figure', '?')}): keys {sorted(keys)}, want exactly {list(KEYS)}")
-        bad = [key for key in KEYS if not isinstance(r[key], str) or not r[key].strip()]
+        bad = [key for key in KEYS if not (isinstance(r[key], str) and r[key].strip())
+               and not (key == "issue" and isinstance(r[key], int))]
         if bad:
-            raise FlowError(f"{path}: row {k} ({r['figure']}): {bad} must be non-empty strings")
+            raise FlowError(f"{path}: row {k} ({r['figure']}): {bad} must be non-empty strings "
+                            "(issue: a string or the issue number)")
         if r["figure"] in seen:
             raise FlowError(f"{path}: figure {r['figure']!r} listed twice")
         seen.add(r["figure"])
@@ -66,18 +71,23 @@ def render(rows: list[dict[str, str]]) -> str:
     out = [f"unmet figures: {len(rows)} (reports/unmet.toml)"]
     for r in rows:
         out.append(f"  - {r['figure']}: goal {r['goal']}; measured {r['measured']} "
-                   f"[{r['issue']}; {r['command']}]")
+                   f"[issue {str(r['issue']).removeprefix('issue ')}; {r['command']}]")
     return "\n".join(out) + "\n"
 
 
 # ----------------------------------------------------------------- goal checks
 @dataclass(frozen=True)
 class Goal:
-    figure: str
+    figure: str                 # the name a new row gets
+    pattern: str                # regex a row's figure must match (rows written by others word it their way)
     goal: str
     command: str
     issue: str
-    measure: Callable[[], tuple[bool, str]]      # (met, measured text)
+    # (met, measured text, the numbers a row's `measured` must quote: today's values)
+    measure: Callable[[], tuple[bool, str, tuple[str, ...]]]
+
+    def matches(self, figure: str) -> bool:
+        return re.search(self.pattern, figure) is not None
 
 
 def _eye_max_rates(path: Path = ROOT / "reports" / "eye.md") -> dict[tuple[str, str], float]:
@@ -102,7 +112,7 @@ def _eye_vs_goal(cell: str, corner: str) -> Callable[[], tuple[bool, str]]:
         if (cell, corner) not in r:
             raise FlowError(f"reports/eye.md has no max rate for {cell} at {corner}")
         v = r[(cell, corner)]
-        return v >= EYE_GOAL[corner], f"{v:g} Gb/s"
+        return v >= EYE_GOAL[corner], f"{v:g} Gb/s", (f"{v:g}",)
     return measure
 
 
@@ -113,59 +123,52 @@ def _eye_vs_kitref(cell: str, corner: str) -> Callable[[], tuple[bool, str]]:
             if k not in r:
                 raise FlowError(f"reports/eye.md has no max rate for {k[0]} at {k[1]}")
         v, ref = r[(cell, corner)], r[(EYE_KITREF, corner)]
-        return v > ref, f"{v:g} Gb/s vs {ref:g} Gb/s"
+        return v > ref, f"{v:g} Gb/s vs {ref:g} Gb/s", (f"{v:g}", f"{ref:g}")
     return measure
 
 
-# issue 13: area x delay at the natural load (10 fF per unit of drive), 100 ps input slew,
-# mean of cell_rise and cell_fall on the data arc, from the Liberty (ours post-layout, the
-# kit's own), against the best kit cell of the family at the same load
-PEER_SLEW_NS, UNIT_LOAD_PF = 0.100, 0.010
-PEER_CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
-PEER_FAMILIES = {   # our prefix: (kit peers, our out, kit out, data pin)
-    "flintmux_mux2tg": (("sg13g2_mux2_1", "sg13g2_mux2_2"), "X", "X", "A0"),
-    "flintmux_mux2ti": (("sg13g2_mux2_1", "sg13g2_mux2_2"), "X", "X", "A0"),
-    "flintmux_tinv": (("sg13g2_einvn_2", "sg13g2_einvn_4", "sg13g2_einvn_8"), "Y", "Z", "A"),
-    "flintmux_tbuf": (("sg13g2_ebufn_2", "sg13g2_ebufn_4", "sg13g2_ebufn_8"), "Y", "Z", "A"),
-}
-PEER_CMD = "python -m flintmux.verify.unmet --measure (Liberty: cells/<cell>/*.lib vs the kit's sg13g2_stdcell .lib)"
+# issue 13, from bench/peer_table.py (the Liberty as STA sees it: ours post-layout, the kit's
+# own; 100 ps slew, natural load 10 fF x drive, mean of rise and fall):
+# area x delay <= the best kit cell of the family at the same load (typ and slow); a higher
+# drive faster than the next lower one at the family's top load; drive within 15 % of its name
+PEER_CMD = "python -m bench.peer_table (reports/peer_table.md)"
 
 
-@lru_cache(maxsize=None)
-def _libs(corner: str):
-    from flintmux.layout.tech import kit_file
-    from flintmux.views import libread as L
-    kit = L.load(kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"))
-    return L, kit
+@lru_cache(maxsize=1)
+def peer_rows() -> dict[tuple[str, str], object]:
+    """bench.peer_table.figures(), keyed (cell, corner)."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from bench import peer_table
+    return {(r.cell, r.corner): r for r in peer_table.figures()}, peer_table
 
 
-def _area_delay(L, lib, cell: str, out: str, pin: str, load: float) -> float:
-    d = [L.delay(lib, cell, out, pin, k, PEER_SLEW_NS, load, "combinational") for k in ("cell_rise", "cell_fall")]
-    if None in d:
-        raise FlowError(f"{cell}: no combinational {pin}->{out} cell_rise/cell_fall in {lib.name}")
-    return float(L.cell(lib, cell).attrs["area"]) * (d[0] + d[1]) / 2 * 1000      # um2 x ps
-
-
-def peer_ratio(cell: str, corner: str) -> tuple[float, str, float]:
-    """(our area x delay / best kit peer's, that peer, load pF) at `corner` ('typ'/'slow')."""
-    prefix, drive = cell.rsplit("_", 1)
-    kit_cells, out, kout, pin = PEER_FAMILIES[prefix]
-    L, kit = _libs(PEER_CORNERS[corner])
-    ours = L.load(ROOT / "cells" / cell / f"{cell}_{PEER_CORNERS[corner]}.lib")
-    load = UNIT_LOAD_PF * int(drive)
-    mine = _area_delay(L, ours, cell, out, pin, load)
-    best = min((_area_delay(L, kit, k, kout, pin, load), k) for k in kit_cells)
-    return mine / best[0], best[1], load
-
-
-def _peer(cell: str) -> Callable[[], tuple[bool, str]]:
+def _peer(cell: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
     def measure():
-        parts, met = [], True
-        for corner in PEER_CORNERS:
-            r, peer, load = peer_ratio(cell, corner)
-            met = met and r <= 1.0
-            parts.append(f"{corner} {r:.2f}x ({peer})")
-        return met, f"{', '.join(parts)} at {load * 1000:g} fF"
+        rows, _ = peer_rows()
+        rs = [rows[(cell, c)] for c in ("typ", "slow")]
+        keys = tuple(f"{r.ratio:.2f}" for r in rs)
+        text = ", ".join(f"{r.corner} {r.ratio:.2f} ({r.best_kit})" for r in rs) + f" at {rs[0].load_ff:g} fF"
+        return all(r.ratio <= 1.0 for r in rs), text, keys
+    return measure
+
+
+def _order(cell: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        rows, _ = peer_rows()
+        rs = [rows[(cell, c)] for c in ("typ", "slow")]
+        keys = tuple(f"{r.delay_top_ps:.1f}" for r in rs)
+        return (all(r.order_ok for r in rs),
+                f"{' / '.join(keys)} ps (typ / slow) at the family's top load", keys)
+    return measure
+
+
+def _drive(cell: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        rows, pt = peer_rows()
+        r = rows[(cell, "typ")]
+        key = f"{r.drive_rel:.2f}"
+        return abs(r.drive_rel / r.drive - 1) <= pt.DRIVE_TOL, f"{key} of x{r.drive} (typ)", (key,)
     return measure
 
 
@@ -180,7 +183,7 @@ def _ci_time() -> tuple[bool, str]:
     s, cores = int(t["seconds"]), int(t["cores"])
     if cores != 2:
         raise FlowError(f"{CI_TIME}: measured on {cores} cores; the goal is on 2 (taskset -c 0,1 .ci/run)")
-    return s <= CI_GOAL_S, f"{s} s ({t['commit']}, {t['date']})"
+    return s <= CI_GOAL_S, f"{s} s ({t['commit']}, {t['date']})", (str(s),)
 
 
 def _slice_keys_read() -> tuple[bool, str]:
@@ -189,7 +192,7 @@ def _slice_keys_read() -> tuple[bool, str]:
     # a slice key counts where a module takes the slice canvas (slice_canvas) and reads it
     unread = [k for k in load_template()["slice"] if not key_read(k, within="slice_canvas")]
     return not unread, (f"{len(unread)} [slice] keys read by no generator: {', '.join(unread)}"
-                        if unread else "all read")
+                        if unread else "all read"), (str(len(unread)),)
 
 
 def key_read(key: str, folders: tuple[str, ...] = ("flintmux",), within: str | None = None,
@@ -210,61 +213,104 @@ def _goals() -> list[Goal]:
     g = []
     for cell in ("flintmux_sermux_1", "flintmux_sermux_2"):
         for corner in ("typ", "slow"):
-            g.append(Goal(f"{cell} max serial rate at {corner}", f">= {EYE_GOAL[corner]:g} Gb/s (eye width >= 0.7 UI)",
-                          EYE_CMD, "issue 12", _eye_vs_goal(cell, corner)))
+            g.append(Goal(f"{cell} max serial rate at {corner}", rf"^{cell} max serial rate at {corner}$",
+                          f">= {EYE_GOAL[corner]:g} Gb/s (eye width >= 0.7 UI)", EYE_CMD, "issue 12",
+                          _eye_vs_goal(cell, corner)))
             g.append(Goal(f"{cell} max serial rate at {corner} vs {EYE_KITREF}",
+                          rf"^{cell} max serial rate at {corner} vs {EYE_KITREF}$",
                           f"above the kit-built serialiser {EYE_KITREF}", EYE_CMD, "issue 12",
                           _eye_vs_kitref(cell, corner)))
-    from flintmux.layout.library import CELLS
-    for cell in sorted(CELLS):
-        if cell.rsplit("_", 1)[0] in PEER_FAMILIES:
-            g.append(Goal(f"{cell} area x delay vs best kit peer", "<= 1.00x at typ and slow "
-                          "(natural load 10 fF x drive, 100 ps slew, mean rise/fall)", PEER_CMD, "issue 13", _peer(cell)))
-    g.append(Goal("CI time on 2 cores", f"<= {CI_GOAL_S} s (20 min)", "taskset -c 0,1 .ci/run (reports/ci_time.toml)",
-                  "issue 15", _ci_time))
-    g.append(Goal("template [slice] keys read by a slice generator", "every [slice] key read by a generator",
-                  "python -m pytest tests/test_template.py -k read", "issue 17", _slice_keys_read))
+    _, pt = peer_rows()
+    for fam in pt.FAMILIES:
+        for style, drives in fam.styles:
+            for k, d in enumerate(drives):
+                cell = f"{style}_{d}"
+                g.append(Goal(f"{cell} area x delay vs the best kit {fam.name} (Liberty, typ and slow)",
+                              rf"^{cell} area x delay\b", "<= 1.00 at typ and slow (natural load 10 fF x drive, "
+                              "100 ps slew, mean of rise and fall; moonshot 0.80)", PEER_CMD, "issue 13", _peer(cell)))
+                if k:
+                    g.append(Goal(f"{cell} order: faster than {style}_{drives[k - 1]} at the top load",
+                                  rf"^{cell} order\b", f"delay at {10 * max(drives)} fF below the next lower drive's, "
+                                  "typ and slow", PEER_CMD, "issue 13", _order(cell)))
+                    g.append(Goal(f"{cell} drive: output current vs x1", rf"^{cell} drive\b",
+                                  f"R_eff(x1) / R_eff within {pt.DRIVE_TOL:.0%} of {d}", PEER_CMD, "issue 13",
+                                  _drive(cell)))
+    g.append(Goal("CI time on 2 cores", r"^CI time on 2 cores", f"<= {CI_GOAL_S} s (20 min)",
+                  "taskset -c 0,1 .ci/run (reports/ci_time.toml)", "issue 15", _ci_time))
+    g.append(Goal("template [slice] keys read by a slice generator", r"^template \[slice\] keys",
+                  "every [slice] key read by a generator", "python -m flintmux.verify.unmet --measure",
+                  "issue 17", _slice_keys_read))
     return g
 
 
 GOALS: Callable[[], list[Goal]] = _goals
 
 
-def measure_all(goals: list[Goal] | None = None) -> dict[str, tuple[bool, str, Goal]]:
+def measure_all(goals: list[Goal] | None = None) -> dict[str, tuple[bool, str, tuple[str, ...], Goal]]:
     return {g.figure: (*g.measure(), g) for g in (goals if goals is not None else GOALS())}
 
 
-def honesty(rows: list[dict[str, str]], results: dict[str, tuple[bool, str, Goal]]) -> list[str]:
+def _quotes(text: str, number: str) -> bool:
+    return re.search(rf"(?<![\d.]){re.escape(number)}(?![\d])", text) is not None
+
+
+def match_rows(rows, results) -> tuple[dict[str, list[dict]], list[dict]]:
+    """(goal figure -> the rows it measures, rows no goal measures)."""
+    by_goal: dict[str, list[dict]] = {f: [] for f in results}
+    orphans = []
+    for r in rows:
+        hits = [f for f, (*_, g) in results.items() if g.matches(r["figure"])]
+        if len(hits) == 1:
+            by_goal[hits[0]].append(r)
+        else:
+            orphans.append(r)
+    return by_goal, orphans
+
+
+def honesty(rows: list[dict], results: dict[str, tuple]) -> list[str]:
     """Disagreements between the list and the goal checks (empty: the list is honest)."""
     bad = []
-    listed = {r["figure"]: r for r in rows}
-    for fig, r in listed.items():
-        if fig not in results:
-            bad.append(f"row {fig!r} has no goal check: register one in flintmux/verify/unmet.py GOALS")
-            continue
-        met, measured, _ = results[fig]
+    by_goal, orphans = match_rows(rows, results)
+    for r in orphans:
+        bad.append(f"row {r['figure']!r} is measured by no goal check (or by several): register one in "
+                   "flintmux/verify/unmet.py GOALS, or word the figure like the check's")
+    for fig, (met, measured, keys, g) in results.items():
+        mine = by_goal[fig]
+        if len(mine) > 1:
+            bad.append(f"goal {fig!r} has {len(mine)} rows: {[r['figure'] for r in mine]}; keep one")
         if met:
-            bad.append(f"row {fig!r} is met now ({measured}): remove the row")
-        elif r["measured"] != measured:
-            bad.append(f"row {fig!r} says measured {r['measured']!r}, the check measures {measured!r}: update it")
-    for fig, (met, measured, g) in results.items():
-        if not met and fig not in listed:
+            bad += [f"row {r['figure']!r} is met now ({measured}): remove the row" for r in mine]
+        elif not mine:
             bad.append(f"goal {fig!r} is not met ({measured}, goal {g.goal}) and has no row in reports/unmet.toml")
+        else:
+            for r in mine:
+                missing = [k for k in keys if not _quotes(r["measured"], k)]
+                if missing:
+                    bad.append(f"row {r['figure']!r}: measured {r['measured'][:80]!r} does not quote today's "
+                               f"{', '.join(missing)} ({measured}): update it")
     return bad
 
 
-def rows_for(results) -> str:
-    """TOML text of the rows the goal checks call for (to seed or refresh the list)."""
+def row_text(r: dict) -> str:
+    out = ["[[unmet]]"] + [f"{k} = {_q(str(r[k])) if isinstance(r[k], str) else r[k]}" for k in KEYS]
+    return "\n".join(out) + "\n"
+
+
+def refreshed(rows: list[dict], results) -> list[dict]:
+    """The rows the goal checks call for: an existing row kept as written (others' wording and
+    reasons) when it still quotes today's figures, else a new row from the check."""
+    by_goal, orphans = match_rows(rows, results)
+    if orphans:
+        raise FlowError(f"rows no goal check measures would be lost: {[r['figure'] for r in orphans]}; "
+                        "register checks first")
     out = []
-    for fig, (met, measured, g) in results.items():
+    for fig, (met, measured, keys, g) in results.items():
         if met:
             continue
-        out.append("[[unmet]]")
-        for k, v in (("figure", fig), ("goal", g.goal), ("measured", measured), ("command", g.command),
-                     ("issue", g.issue)):
-            out.append(f"{k} = {_q(v)}")
-        out.append("")
-    return "\n".join(out)
+        keep = [r for r in by_goal[fig] if all(_quotes(r["measured"], k) for k in keys)]
+        out.append(keep[0] if keep else dict(figure=fig, goal=g.goal, measured=measured, command=g.command,
+                                              issue=g.issue))
+    return out
 
 
 def _q(s: str) -> str:
@@ -292,23 +338,21 @@ def main(argv=None) -> int:
             return 0
         if a.measure or a.rows or a.write:
             res = measure_all()
-            if a.rows:
-                print(rows_for(res), end="")
-                return 0
-            if a.write:
-                orphans = [r["figure"] for r in rows if r["figure"] not in res]
-                if orphans:
-                    raise FlowError(f"rows without a goal check would be lost: {orphans}; register checks first")
+            if a.rows or a.write:
+                text = "\n".join(row_text(r) for r in refreshed(rows, res))
+                if a.rows:
+                    print(text, end="")
+                    return 0
                 head = []
                 for ln in UNMET.read_text().splitlines():
                     if ln.startswith("#") or not ln.strip():
                         head.append(ln)
                     else:
                         break
-                UNMET.write_text("\n".join(head).rstrip("\n") + "\n\n" + rows_for(res))
+                UNMET.write_text("\n".join(head).rstrip("\n") + "\n\n" + text)
                 print(f"[unmet] {UNMET}: {len(load())} rows")
                 return 0
-            for fig, (met, measured, goal) in res.items():
+            for fig, (met, measured, keys, goal) in res.items():
                 print(f"{'met    ' if met else 'NOT MET'}  {fig}: {measured} (goal {goal.goal})")
             bad = honesty(rows, res)
             for b in bad:
