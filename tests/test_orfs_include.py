@@ -21,6 +21,7 @@ import pytest
 
 from flintmux.layout.library import CELLS
 from flintmux.layout.template import ROOT
+from flintmux.tools import run
 
 INCLUDE = ROOT / "lib" / "flintmux.mk"
 TIMES: dict[str, float] = {}
@@ -51,9 +52,11 @@ def orfs_make(dst: Path, cfg: Path, *targets: str, timeout: float = 600) -> subp
     env = dict(os.environ, FLOW_HOME=str(fh), NUM_CORES="1", TMPDIR="/tmp")
     env.pop("PDK", None)          # ORFS's ihp-sg13g2 platform sets its own
     env.pop("FLINTMUX_HOME", None)
-    return subprocess.run(["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={cfg}",
-                           f"DESIGN_HOME={dst / 'designs'}", f"WORK_HOME={dst / 'work'}", *targets],
-                          cwd=dst, env=env, capture_output=True, text=True, timeout=timeout)
+    # through flintmux.tools.run: a timeout and one line naming the step and the log
+    return run(["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={cfg}",
+                f"DESIGN_HOME={dst / 'designs'}", f"WORK_HOME={dst / 'work'}", *targets],
+               cell="gcd", step="orfs-" + "-".join(t.split("/")[-1] for t in targets)[:40],
+               log=dst / f"orfs_{len(list(dst.glob('orfs_*.log')))}.log", cwd=dst, env=env, timeout=timeout)
 
 
 def synth_cells(dst: Path, lines: str) -> dict[str, int]:
