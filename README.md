@@ -162,12 +162,15 @@ and the other case files), never in a committed file:
 `[[unmet]]` table each with exactly `figure`, `goal`, `measured`, `command`, `issue`.
 `.ci/run` prints it after the test counts; `make release` refuses while it holds a row.
 `flintmux/verify/unmet.py` holds a small registry of goal checks, each reading a
-machine-checkable source (the max-rate table of `reports/eye.md`, our and the kit's Liberty,
-`reports/ci_time.toml`, the template) and returning met / measured. `tests/test_unmet.py`
-fails when a goal is not met and has no row, when a row's figure is met (remove it), when a
-row's measured value is not today's, or when a row has no goal check (register one).
-`python -m flintmux.verify.unmet --write` rewrites the rows from the checks (after a bench or
-Liberty update), refusing while a row has no registered check.
+machine-checkable source (the max-rate table of `reports/eye.md`, `bench/peer_table.py` over
+our and the kit's Liberty, `reports/ci_time.toml`, the template) and returning met, the
+measured text and the numbers that measure it today. A row belongs to the goal whose pattern
+its figure matches (e.g. `^flintmux_tinv_1 area x delay`), so rows written by a cell's helper
+keep their wording and reasons. `tests/test_unmet.py` fails when a goal is not met and has no
+row, when a row's goal is met (remove it), when a row does not quote today's numbers, when a
+goal has two rows, or when no goal check measures a row (register one).
+`python -m flintmux.verify.unmet --write` adds and drops rows from the checks (a row that
+still quotes today's numbers is kept as written) and refuses while a row has no check.
 
 ## Packages named in the statement of work
 
