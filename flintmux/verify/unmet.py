@@ -101,6 +101,32 @@ def _eye_max_rates(path: Path = ROOT / "reports" / "eye.md") -> dict[tuple[str, 
     return rates
 
 
+def _eye_row(cell: str, corner: str, rate: str, path: Path = ROOT / "reports" / "eye.md") -> dict[str, str]:
+    """One row of the results table of reports/eye.md, keyed by the header's column names."""
+    lines = path.read_text().splitlines()
+    head = next((ln for ln in lines if ln.startswith("| serialiser | corner | Gb/s |")), None)
+    if head is None:
+        raise FlowError(f"{path}: no results table (| serialiser | corner | Gb/s | ...)")
+    cols = [c.strip() for c in head.strip("|").split("|")]
+    for ln in lines:
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        if cells[:3] == [cell, corner, rate] and len(cells) == len(cols):
+            return dict(zip(cols, cells))
+    raise FlowError(f"{path}: no results row for {cell} {corner} {rate} Gb/s")
+
+
+EYE_4G = {"DDJ ps": 10.0, "DCD r/f ps": 5.0, "mismatch ps": 2.0}     # issue 12, at 4 Gb/s typ
+
+
+def _eye_at_4g(cell: str, col: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        v = _eye_row(cell, "typ", "4")[col]
+        if v in ("-", ""):
+            return False, "eye shut at 4 Gb/s typ", ("shut",)
+        return abs(float(v)) <= EYE_4G[col], f"{v} ps at 4 Gb/s typ", (v.lstrip("+"),)
+    return measure
+
+
 EYE_CMD = "python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 (reports/eye.md)"
 EYE_KITREF = "kitref_sermux_ebufn"
 EYE_GOAL = {"typ": 8.0, "slow": 5.0}
@@ -220,6 +246,10 @@ def _goals() -> list[Goal]:
                           rf"^{cell} max serial rate at {corner} vs {EYE_KITREF}$",
                           f"above the kit-built serialiser {EYE_KITREF}", EYE_CMD, "issue 12",
                           _eye_vs_kitref(cell, corner)))
+        for col, limit in EYE_4G.items():
+            what = col.removesuffix(" ps")
+            g.append(Goal(f"{cell} {what} at 4 Gb/s typ", rf"^{cell} {re.escape(what)} at 4 Gb/s typ",
+                          f"|{what}| <= {limit:g} ps", EYE_CMD, "issue 12", _eye_at_4g(cell, col)))
     _, pt = peer_rows()
     for fam in pt.FAMILIES:
         for style, drives in fam.styles:
