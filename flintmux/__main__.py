@@ -69,7 +69,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         from flintmux.layout.library import select
-        cells = select(a.cells)
+        cells = select(a.cells, slices=a.command == "build")
         return {"build": _cmd_build, "drc": _cmd_drc, "lvs": _cmd_lvs, "sim": _cmd_sim}[a.command](cells)
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)

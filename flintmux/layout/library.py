@@ -15,6 +15,7 @@ from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tristate import tristate
 from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
 from flintmux.layout.generators.mux2tg import mux2tg1
+from flintmux.layout.generators.slices import fill_slice, tap_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -34,6 +35,7 @@ class CellSpec:
     sequential: dict = field(default_factory=dict)   # clocked cells: clock pin, launch edges
     kit_peer: tuple[str, ...] = ()  # nearest sg13g2_stdcell cells, for the datasheet comparison
     kind: str = "row"               # "row" (CoreSite) or "slice" (pad pitch)
+    analog: tuple[str, ...] = ()    # bias pins (slices: VBIAS), INOUT USE ANALOG in the LEF
     generator: str = "klayout.db"   # which drawing engine, for the datasheet
     why: str = ("PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row "
                 "(\"Not enough height for fitting one row\")")
@@ -103,12 +105,26 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
 ]}
 
 
+# Pad-pitch slices (issue 17): kind "slice", CLASS BLOCK, no timing arcs. They are kept out
+# of CELLS so the row-cell flows (characterization, Liberty, the tx4 block, funcsim) never
+# see them; their checks are tests/test_slices.py. Supplies VDD/VSS, bias track VBIAS.
+SLICE_GENERATOR_WHY = "pad-pitch slice on the frame of flintmux.layout.slicecell (klayout.db)"
+SLICES: dict[str, CellSpec] = {c.name: c for c in [
+    CellSpec("flintmux_tapslice_1", tap_slice, kind="slice", analog=("VBIAS",), why=SLICE_GENERATOR_WHY),
+    CellSpec("flintmux_fillslice_1", fill_slice, kind="slice", analog=("VBIAS",), why=SLICE_GENERATOR_WHY),
+]}
+
+
 def get(name: str) -> CellSpec:
     try:
-        return CELLS[name]
+        return CELLS[name] if name in CELLS else SLICES[name]
     except KeyError:
-        raise FlowError(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}") from None
+        raise FlowError(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(SLICES))}") from None
 
 
-def select(names: list[str] | None) -> list[CellSpec]:
-    return [get(n) for n in names] if names else list(CELLS.values())
+def select(names: list[str] | None, slices: bool = False) -> list[CellSpec]:
+    """The named cells (row cells or slices), else every row cell (and, with ``slices``,
+    every slice too)."""
+    if names:
+        return [get(n) for n in names]
+    return list(CELLS.values()) + (list(SLICES.values()) if slices else [])

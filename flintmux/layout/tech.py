@@ -59,6 +59,22 @@ def _rules() -> dict[str, float]:
         "V1.c": via1.min_bottom_enclosure[0].min(),
         "V1.c1": via1.min_bottom_enclosure[0].max(),
         "M2.a": _P["Metal2"].min_width,
+        "M2.c1": via1.min_top_enclosure[0].max(),       # Metal2 endcap enclosure of Via1
+        # upper metals and vias (pad-pitch slices: supply straps, bias track)
+        "V2.a": _P["Via2"].width,
+        "V2.b": _P["Via2"].min_space,
+        "V2.c1": _P["Via2"].min_bottom_enclosure[0].max(),   # Metal2 endcap enclosure of Via2
+        "M3.c1": _P["Via2"].min_top_enclosure[0].max(),      # Metal3 endcap enclosure of Via2
+        "V3.a": _P["Via3"].width,
+        "V3.b": _P["Via3"].min_space,
+        "V3.c1": _P["Via3"].min_bottom_enclosure[0].max(),   # Metal3 endcap enclosure of Via3
+        "M4.c1": _P["Via3"].min_top_enclosure[0].max(),      # Metal4 endcap enclosure of Via3
+        "M3.a": _P["Metal3"].min_width,
+        "M3.b": _P["Metal3"].min_space,
+        "M4.a": _P["Metal4"].min_width,
+        "M4.b": _P["Metal4"].min_space,
+        "NW.b": _P["NWell"].min_space,
+        "pSD.b": _P["pSD"].min_space,
         "M2.b": _P["Metal2"].min_space,
         "NW.a": _P["NWell"].min_width,
         "NW.c": 0.31,                                   # kit NW.c: NWell enclosure of P+Activ

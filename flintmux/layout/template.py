@@ -61,8 +61,11 @@ class Slice:
     bias_width: float
     bias_offset: float
     pin_layer: str
+    tap_policy: str                 # slices.SliceCell.frame draws "tie-ring" and refuses any other
+    decap_length: float
+    tie_width: float
     io_lef: Path
-    io_macro: str
+    io_reference_macro: str
 
 
 @lru_cache(maxsize=None)
@@ -79,8 +82,13 @@ def slice_canvas(path: Path = TEMPLATE, io_lef: Path | None = None) -> Slice:
     t = load(path)
     lef = io_lef or kit_file(t["kit"]["io_lef"])
     s = t["slice"]
+    missing = [k for k in Slice.__dataclass_fields__ if k not in s and k not in ("width", "io_lef")]
+    if missing:
+        raise FlowError(f"{path}: [slice] lacks {', '.join(missing)}")
     width, _ = lef_macro_size(lef, s["io_reference_macro"])
     return Slice(width=width, height=float(s["height"]), supply_layer=s["supply_layer"],
                  supply_width=float(s["supply_width"]), bias_layer=s["bias_layer"],
                  bias_width=float(s["bias_width"]), bias_offset=float(s["bias_offset"]),
-                 pin_layer=s["pin_layer"], io_lef=lef, io_macro=s["io_reference_macro"])
+                 pin_layer=s["pin_layer"], tap_policy=s["tap_policy"],
+                 decap_length=float(s["decap_length"]), tie_width=float(s["tie_width"]),
+                 io_lef=lef, io_reference_macro=s["io_reference_macro"])

@@ -104,12 +104,14 @@ def drc_layout(gds_paths: dict[str, Path], out: Path) -> dict[str, tuple[float, 
     return blocks
 
 
-def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc") -> DrcResult:
+def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc", arrange=None) -> DrcResult:
+    """``arrange(gds_paths, out) -> blocks``: how the cells are placed (default: row-cell
+    abutment arrays, ``drc_layout``; slices use flintmux.verify.slices.column_layout)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     gds = run_dir / f"{DRC_TOP}.gds"
-    blocks = drc_layout(gds_paths, gds)
+    blocks = (arrange or drc_layout)(gds_paths, gds)
     deck = kit_file(KIT_DRC)
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={DRC_TOP}", "--no_density",
            f"--run_dir={run_dir}", f"--mp={usable_cpus()}"]

@@ -216,7 +216,7 @@ def macro_text(spec, v: LayoutView) -> str:
         raise FlowError(f"{spec.name}: prBoundary starts at {b.p1}, not 0,0; the generator must "
                         "draw the cell with its boundary at the origin")
     f = lambda x: fmt(x, v.dbu)  # noqa: E731
-    declared = list(spec.inputs) + list(spec.outputs)
+    declared = list(spec.inputs) + list(spec.outputs) + list(getattr(spec, "analog", ()))
     labelled = set(v.pins)
     missing = [p for p in declared + list(POWER) if p not in labelled]
     extra = sorted(labelled - set(declared) - set(POWER))
@@ -236,6 +236,9 @@ def macro_text(spec, v: LayoutView) -> str:
             L += ["    DIRECTION INOUT ;", f"    USE {POWER[net]} ;"]
             if style["abutment"]:
                 L.append("    SHAPE ABUTMENT ;")
+        elif net in getattr(spec, "analog", ()):
+            # a bias track: no logic direction, no gate or diffusion a router must protect
+            L += ["    DIRECTION INOUT ;", "    USE ANALOG ;"]
         else:
             d = "INPUT" if net in spec.inputs else "OUTPUT"
             L += [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
@@ -457,7 +460,7 @@ def main(argv=None) -> int:
         from flintmux.layout.build import build_cell
         from flintmux.layout.library import select
         stale = []
-        for spec in select(a.cells):
+        for spec in select(a.cells, slices=True):
             t = time.monotonic()
             if a.check:
                 diff = committed_difference(spec, build_cell(spec))

@@ -1,0 +1,24 @@
+// type: tapslice
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : flintmux (IHP SG13G2)
+//   module name      : flintmux_tapslice_1
+//   cell_description : Pad-pitch tap slice: substrate and NWell ties, supplies and bias carried through
+//*****************************************************************
+
+module flintmux_tapslice_1 (VDD, VSS, VBIAS);
+
+	inout VDD, VSS, VBIAS;
+
+	// Function
+
+	// none: no logic; the ports are the supply straps and the bias track
+
+	// Timing
+
+	specify
+	endspecify
+
+endmodule
+`endcelldefine

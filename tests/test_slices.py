@@ -1,0 +1,155 @@
+"""Pad-pitch slices (issue 17): kit DRC in a column between tap slices, kit LVS against
+the hand CDL, LEF committed = regenerated and read by OpenROAD with the kit tech LEF,
+datasheet committed = regenerated, not a kit cell (XOR against sg13g2_stdcell and sg13g2_io),
+every [slice] template key read by the slice frame; each check shown to fail on a damage."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.library import SLICES
+from flintmux.layout.tech import LAYERS, kit_file
+from flintmux.layout.template import load as load_template
+from flintmux.tools import run
+from flintmux.verify import xor
+from flintmux.verify.kit import need_tool, run_drc
+from flintmux.verify.slices import column_layout, empty_lvs, slice_lvs
+from flintmux.verify.unmet import key_read
+from flintmux.views import slicesheet
+from flintmux.views.lef import check_against_layout, committed_difference, lef_path, parse_lef
+
+NAMES = sorted(SLICES)
+OUT = BUILD / "slices"
+
+
+@pytest.fixture(scope="module")
+def sgds():
+    return {n: build_cell(SLICES[n], OUT / "gds") for n in NAMES}
+
+
+@pytest.fixture(scope="module")
+def sdrc(sgds):
+    return run_drc(sgds, OUT / "drc", arrange=column_layout)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_slice_drc_clean(name, sdrc):
+    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(name + ":") or k.startswith("?:")}
+    assert not mine, f"DRC violations in the {name} column: {mine} (report in {sdrc.run_dir})"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_slice_lvs_match(name, sgds):
+    res = slice_lvs(SLICES[name], sgds[name], OUT / "lvs" / name)
+    assert res.ok, f"LVS {name}: {res.message} (run dir {res.run_dir})"
+
+
+def _short_vdd_to_vss(gds: Path, name: str, out: Path) -> Path:
+    """Damage: a via stack where the VSS spine crosses the VDD strap."""
+    from flintmux.layout.slicecell import SliceCell
+    ly = db.Layout()
+    ly.read(str(gds))
+    s = SliceCell("probe")
+    x0, x1 = s.f.vss_spine
+    h, sw = s.f.height, s.canvas.supply_width
+    c = ly.cell(name)
+    via = "Via2" if s.canvas.supply_layer == "Metal3" else "Via3"
+    a = 0.19
+    xc, yc = (x0 + x1) / 2, h - sw / 4
+    c.shapes(ly.layer(*LAYERS[via])).insert(db.DBox(xc - a / 2, yc - a / 2, xc + a / 2, yc + a / 2))
+    ly.write(str(out))
+    return out
+
+
+def test_empty_lvs_catches_a_short(sgds, tmp_path):
+    name = "flintmux_fillslice_1"
+    bad = _short_vdd_to_vss(sgds[name], name, tmp_path / f"{name}.gds")
+    res = slice_lvs(SLICES[name], bad, OUT / "lvs_damage" / name)
+    assert not res.ok and "VDD and VSS are one net" in res.message.replace("pins ", ""), res.message
+
+
+def test_empty_lvs_catches_a_missing_pin(sgds, tmp_path):
+    name = "flintmux_tapslice_1"
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(SLICES[name].cdl.read_text().replace("VBIAS VDD VSS", "VBIAS VDD VSS VREF", 1))
+    ok, msg = empty_lvs(name, sgds[name], cdl, OUT / "lvs" / name)
+    assert not ok and "pin VREF has no label" in msg, msg
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_slice_lef_committed_and_agrees(name, sgds):
+    spec = SLICES[name]
+    diff = committed_difference(spec, sgds[name])
+    assert diff is None, f"{lef_path(spec)} is stale at {diff}; python -m flintmux.views.lef {name} --commit"
+    bad = check_against_layout(lef_path(spec), sgds[name], name)
+    assert not bad, bad
+
+
+def test_openroad_reads_slice_lefs():
+    need_tool("openroad")
+    t = load_template()["kit"]
+    lefs = [kit_file(t["tech_lef"])] + [lef_path(SLICES[n]) for n in NAMES]
+    OUT.mkdir(parents=True, exist_ok=True)
+    tcl = OUT / "read_lef.tcl"
+    tcl.write_text("".join(f"read_lef {p}\n" for p in lefs) + (
+        "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {\n"
+        "  puts \"MASTER [$m getName] [$m getType] [$m getWidth] [$m getHeight]\" } }\n"))
+    r = run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cell="slices", step="openroad",
+            log=OUT / "read_lef.log")
+    bad = [ln for ln in r.stdout.splitlines() if re.search(r"WARNING|ERROR|Error", ln)]
+    assert r.returncode == 0 and not bad, r.stdout
+    masters = {f[1]: f[2:] for f in (ln.split() for ln in r.stdout.splitlines()) if f and f[0] == "MASTER"}
+    for n in NAMES:
+        assert masters.get(n, [None])[0] == "BLOCK", f"{n}: {masters.get(n)}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_slice_datasheet_committed(name):
+    spec = SLICES[name]
+    fresh = slicesheet.render(spec)
+    committed = spec.folder / "datasheet.md"
+    assert committed.is_file() and committed.read_text() == fresh, \
+        f"{committed} differs from the regenerated one; python -m flintmux.views.slicesheet --commit"
+
+
+@pytest.fixture(scope="module")
+def slice_xor(sgds, monkeypatch_module):
+    # a fill slice has nothing on Activ/GatPoly/Metal1: the slices are compared on their
+    # own metals too, so an empty fill can neither match nor hide a copied pad's metal
+    monkeypatch_module.setattr(xor, "XOR_LAYERS", xor.XOR_LAYERS + ("Metal2", "Metal3", "Metal4"))
+    xor.kit_cells.cache_clear()
+    ours = {}
+    for n in NAMES:
+        ours.update(xor.load_library(sgds[n], "flintmux", [n]))
+    rep = xor.check(ours)
+    xor.kit_cells.cache_clear()
+    return rep
+
+
+@pytest.fixture(scope="module")
+def monkeypatch_module():
+    mp = pytest.MonkeyPatch()
+    yield mp
+    mp.undo()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_slice_not_a_kit_cell(name, slice_xor):
+    m = slice_xor.closest[name]
+    assert not m.equal and m.fraction >= xor.NEAR_FRACTION, f"{name}: {m.line()}"
+
+
+def test_every_slice_key_read():
+    unread = [k for k in load_template()["slice"] if not key_read(k, within="slice_canvas")]
+    assert not unread, f"[slice] keys no slice generator reads: {unread}"
+
+
+def test_every_slice_has_views():
+    for n in NAMES:
+        s = SLICES[n]
+        for p in (s.cdl, s.verilog, lef_path(s), s.folder / "datasheet.md"):
+            assert p.is_file(), f"{n}: {p} missing"
