@@ -153,3 +153,54 @@ def test_every_slice_has_views():
         s = SLICES[n]
         for p in (s.cdl, s.verilog, lef_path(s), s.folder / "datasheet.md"):
             assert p.is_file(), f"{n}: {p} missing"
+
+
+# ----------------------------------------------------------------- tie slice: DC and protection
+from flintmux.conditions import CORNERS                      # noqa: E402
+from flintmux.verify import slicebench as SB                 # noqa: E402
+
+TIE = "flintmux_tieslice_1"
+RAILS = {"VDD", "VSS"}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_tie_dc(corner):
+    v = SB.tie_dc(SLICES[TIE], corner, OUT / "bench")
+    vdd = CORNERS[corner]["vdd"]
+    assert v["hi"] >= (1 - SB.TIE_MARGIN) * vdd and v["lo"] <= SB.TIE_MARGIN * vdd, \
+        f"{TIE} at {corner}: TIE_HI {v['hi']:.4f} V, TIE_LO {v['lo']:.4f} V (VDD {vdd})"
+
+
+def test_tie_dc_can_fail(monkeypatch):
+    """MN1's source moved to VDD in the extracted netlist: TIE_LO no longer reaches VSS."""
+    real = SB.extracted
+
+    def broken(spec, workdir):
+        net, ports = real(spec, workdir)
+        text = net.read_text()
+        new = re.sub(r"^(X\S+ TIE_LO \S+ )VSS( VSS sg13_lv_nmos)", r"\1VDD\2", text, count=1, flags=re.M)
+        assert new != text, "damage found no TIE_LO NMOS in the extracted netlist"
+        bad = net.with_name("broken.spice")
+        bad.write_text(new)
+        return bad, ports
+    monkeypatch.setattr(SB, "extracted", broken)
+    v = SB.tie_dc(SLICES[TIE], "typ_1p20V_25C", OUT / "bench_damage")
+    assert v["lo"] > SB.TIE_MARGIN * CORNERS["typ_1p20V_25C"]["vdd"], v
+
+
+def gates_on_rails(netlist: str) -> list[str]:
+    """MOS lines (M or X, d g s b model) whose gate is VDD or VSS."""
+    bad = []
+    for ln in netlist.splitlines():
+        f = ln.split()
+        if len(f) >= 6 and f[0][:1].upper() in "MX" and "sg13_" in f[5] and f[2] in RAILS:
+            bad.append(ln)
+    return bad
+
+
+def test_tie_no_gate_on_a_rail():
+    net, _ = SB.extracted(SLICES[TIE], OUT / "bench")
+    for what, text in (("hand CDL", SLICES[TIE].cdl.read_text()), ("extracted", net.read_text())):
+        assert not gates_on_rails(text), f"{TIE} {what}: gate on a rail: {gates_on_rails(text)}"
+    # the check can fail: the kit-style decap line (gate on VDD) is caught
+    assert gates_on_rails("MN0 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u")

@@ -212,9 +212,12 @@ class SliceCell:
                 start = max(start, b)
             spans.append((start, x1))
             for a, b in spans:
-                self.rect(sp, a, bar[0], b, bar[1])
-                # vias only beside the spines (the spines carry their own arrays)
+                # vias only beside the spines (the spines carry their own arrays); a span
+                # between two keep-outs too short for a via array is left out altogether
                 lo, hi = max(a, f.vss_spine[1]), min(b, f.vdd_spine[0])
+                if hi - lo < 2 * (R["V2.a"] + R["V2.b"]):
+                    continue
+                self.rect(sp, a, bar[0], b, bar[1])
                 self.via_array("Metal1", (lo, y0, hi, y1), inner=True)
                 self.via_stack(sp, c.supply_layer, (lo, bar[0], hi, bar[1]))
         nb = f.nwell_tie[0] - R["NW.e"] if nwell_bottom is None else nwell_bottom

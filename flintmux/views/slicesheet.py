@@ -32,6 +32,14 @@ DESCRIPTION = {
 }
 
 
+CHECKS = {
+    "tie": ["- DC at three corners on the extracted netlist: TIE_HI >= 99 % of VDD, TIE_LO <= 1 % of VDD "
+            "(unloaded); no MOS gate on VDD or VSS in the hand CDL or the extracted netlist"],
+    "decap": ["- the figures above re-measured on the extracted netlist and compared with this table "
+              "(tolerance 1 %: the table's rounding; the bench is deterministic)"],
+}
+
+
 def kind_of(name: str) -> str:
     return name.split("_")[1].removesuffix("slice")
 
@@ -85,7 +93,9 @@ def render(spec) -> str:
           "two columns side by side",
           "- kit LVS against the hand CDL" + (" (no devices: see flintmux.verify.slices.empty_lvs)"
                                               if not devs else ""),
-          "- not a kit cell: XOR against sg13g2_stdcell and sg13g2_io", ""]
+          "- not a kit cell: XOR against sg13g2_stdcell and sg13g2_io"]
+    L += CHECKS.get(kind_of(spec.name), [])
+    L.append("")
     return "\n".join(L)
 
 

@@ -31,3 +31,140 @@ def fill_slice(*, name: str, canvas: Slice | None = None) -> SliceCell:
     s = _cell(name, canvas)
     s.frame()
     return s
+
+
+# ----------------------------------------------------------------- transistor strips
+def _m1w() -> float:
+    """Metal1 width over one contact (contact + endcap enclosure each side)."""
+    return snap(R["Cnt.a"] + 2 * R["M1.c1"])
+
+
+def _ctg() -> float:
+    """Contact column to gate: the contact rule, or room for a gate-pad Metal1 beside a
+    contact column's Metal1 (wires pass gate pads)."""
+    return snap(max(R["Cnt.a"] / 2 + R["Cnt.f"] + R["Gat.a"] / 2, _m1w() + R["M1.b"]))
+
+
+def _strip(s: SliceCell, *, xg: float, y0: float, w: float, length: float, pad_above: bool) -> dict:
+    """One transistor, gate vertical at xg, Activ y0..y0+w; the gate pad beyond the Activ
+    (above or below). Returns the contact centres and the gate pad centre."""
+    ctg, end = _ctg(), snap(R["Cnt.a"] / 2 + R["Cnt.c"])
+    xs, xd = snap(xg - ctg), snap(xg + ctg)
+    s.rect("Activ", xs - end, y0, xd + end, y0 + w)
+    yc = snap(y0 + w / 2)
+    a, m = R["Cnt.a"] / 2, _m1w() / 2
+    for x in (xs, xd):
+        s.rect("Cont", x - a, yc - a, x + a, yc + a)
+        s.rect("Metal1", x - m, yc - m, x + m, yc + m)
+    dy = snap(R["Cnt.e"] + R["Cnt.a"] / 2)
+    yp = snap(y0 + w + dy) if pad_above else snap(y0 - dy)
+    pp = snap(R["Cnt.a"] / 2 + R["Cnt.d"])
+    g0, g1 = (y0 - R["Gat.c"], yp + pp) if pad_above else (yp - pp, y0 + w + R["Gat.c"])
+    s.rect("GatPoly", xg - length / 2, g0, xg + length / 2, g1)
+    s.rect("GatPoly", xg - pp, yp - pp, xg + pp, yp + pp)
+    s.rect("Cont", xg - a, yp - a, xg + a, yp + a)
+    s.rect("Metal1", xg - m, yp - m, xg + m, yp + m)
+    return dict(s=(xs, yc), d=(xd, yc), g=(xg, yp), activ=(xs - end, y0, xd + end, y0 + w))
+
+
+def _wire(s: SliceCell, layer: str, x0: float, y0: float, x1: float, y1: float, width: float) -> None:
+    """A straight horizontal or vertical wire between two centres."""
+    h = width / 2
+    s.rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+def _via1(s: SliceCell, x: float, y: float) -> None:
+    a, e = R["V1.a"] / 2, R["V1.a"] / 2 + max(R["V1.c1"], R["M2.c1"])
+    s.rect("Via1", x - a, y - a, x + a, y + a)
+    s.rect("Metal1", x - e, y - e, x + e, y + e)
+    s.rect("Metal2", x - e, y - e, x + e, y + e)
+
+
+# ----------------------------------------------------------------- tie slice
+def tie_slice(*, name: str, canvas: Slice | None = None) -> SliceCell:
+    """Tie slice: TIE_HI and TIE_LO, no gate on a rail (the kit's tie-cell protection).
+
+    MN0 is diode-connected (net1 = its gate and drain, a threshold above VSS); MP0 (gate
+    net1) pulls net2 to VDD; MN1 (gate net2) pulls TIE_LO to VSS; MP1 (gate TIE_LO) pulls
+    TIE_HI to VDD. Each output is a drain; every gate is an internal node. NMOS sit over
+    the substrate tie, PMOS in the NWell under the NWell tie (tap policy: LU within the
+    slice). Width of every device: [slice] tie_width; length: the lv gate minimum."""
+    s = _cell(name, canvas)
+    s.frame()
+    dev = tie_place(s)
+    tie_route(s, dev)
+    pins = tie_add_pins(s, dev)
+    s.ties(nwell_bottom=dev["nwell_bottom"], keepout=tuple((x - p, x + p) for x, p in pins))
+    return s
+
+
+def tie_place(s: SliceCell) -> dict:
+    """Four strips: MN0/MN1 over the substrate tie, MP0/MP1 under the NWell tie, gates on
+    tracks T1 (net1), T2 (net2), T3 = T2 + ctg (TIE_LO)."""
+    f, c = s.f, s.canvas
+    w, length, ctg = c.tie_width, R["Gat.a"], _ctg()
+    if w < R["Cnt.a"] + 2 * R["Cnt.c"]:
+        raise ValueError(f"template tie_width {w} um is below one contact's Activ")
+    yn = snap(f.sub_tie[1] + R["pSD.c1"] + R["pSD.j"])
+    yp = snap(f.nwell_tie[0] - R["pSD.d1"] - R["pSD.i"] - w)
+    t1 = snap(f.width / 2 - 4 * ctg)
+    t2 = snap(t1 + 4 * ctg)
+    t3 = snap(t2 + ctg)
+    d = dict(t1=t1, t2=t2, t3=t3,
+             MN0=_strip(s, xg=t1, y0=yn, w=w, length=length, pad_above=True),
+             MN1=_strip(s, xg=t2, y0=yn, w=w, length=length, pad_above=True),
+             MP0=_strip(s, xg=t1, y0=yp, w=w, length=length, pad_above=False),
+             MP1=_strip(s, xg=t3, y0=yp, w=w, length=length, pad_above=False))
+    # PMOS implant: gate enclosure below, up to the NWell tie (pSD.d1); NWell encloses the PMOS
+    x0 = min(d["MP0"]["activ"][0], d["MP1"]["activ"][0]) - R["pSD.i"]
+    x1 = max(d["MP0"]["activ"][2], d["MP1"]["activ"][2]) + R["pSD.i"]
+    s.rect("pSD", x0, yp - R["pSD.i"], x1, f.nwell_tie[0] - R["pSD.d1"])
+    d["nwell_bottom"] = snap(yp - R["NW.c"])
+    return d
+
+
+def tie_route(s: SliceCell, d: dict) -> None:
+    """Metal1: sources to the tie bars, net1 MN0 drain+gate to MP0 gate, net2 MP0 drain to
+    MN1 gate (one jog at mid-height), TIE_LO MN1 drain to MP1 gate."""
+    f, m = s.f, _m1w()
+    ybar_s = (f.sub_tie[0] + f.sub_tie[1]) / 2
+    ybar_n = (f.nwell_tie[0] + f.nwell_tie[1]) / 2
+    for k in ("MN0", "MN1"):
+        x, y = d[k]["s"]
+        _wire(s, "Metal1", x, y, x, ybar_s, m)
+    for k in ("MP0", "MP1"):
+        x, y = d[k]["s"]
+        _wire(s, "Metal1", x, y, x, ybar_n, m)
+    # net1: MN0 drain up to its gate pad level, across to the pad, up to MP0's gate pad
+    (xd, yd), (xg, yg) = d["MN0"]["d"], d["MN0"]["g"]
+    _wire(s, "Metal1", xd, yd, xd, yg, m)
+    _wire(s, "Metal1", xd, yg, xg, yg, m)
+    _wire(s, "Metal1", xg, yg, *d["MP0"]["g"], m)
+    # net2: MP0 drain down to mid-height, across to T2, down to MN1's gate pad
+    (xd, yd), ymid = d["MP0"]["d"], snap(f.height / 2)
+    _wire(s, "Metal1", xd, yd, xd, ymid, m)
+    _wire(s, "Metal1", xd, ymid, d["t2"], ymid, m)
+    _wire(s, "Metal1", d["t2"], ymid, *d["MN1"]["g"], m)
+    # TIE_LO: MN1 drain straight up (x = T3) to MP1's gate pad
+    (xd, yd) = d["MN1"]["d"]
+    _wire(s, "Metal1", xd, yd, *d["MP1"]["g"], m)
+
+
+def tie_add_pins(s: SliceCell, d: dict) -> list[tuple[float, float]]:
+    """TIE_LO and TIE_HI on the pin layer, from a Via1 up to the core-facing (VDD) edge.
+    Returns each pin's (x, half width) for the tie bar's keep-out."""
+    f, c = s.f, s.canvas
+    half = snap(R["V1.a"] / 2 + max(R["V1.c1"], R["M2.c1"]))
+    top = snap(f.height - f.inset)
+    # above the net2 jog (at mid-height, ending at T2 beside T3)
+    xl, yl = d["t3"], snap(f.height / 2 + 2 * _ctg())
+    _via1(s, xl, yl)
+    # TIE_HI: MP1 drain jogs right on Metal1 by one pin pitch, clear of TIE_LO's pin
+    (xd, yd) = d["MP1"]["d"]
+    xh = snap(xd + 2 * half + R["M2.b"])
+    _wire(s, "Metal1", xd, yd, xh, yd, _m1w())
+    _via1(s, xh, yd)
+    for net, x, y in (("TIE_LO", xl, yl), ("TIE_HI", xh, yd)):
+        s.rect(c.pin_layer, x - half, y - half, x + half, top)
+        s.label(net, c.pin_layer, (x - half, y - half, x + half, top), "OUTPUT")
+    return [(xl, half), (xh, half)]

@@ -1,0 +1,151 @@
+"""DC benches of the pad-pitch slices on the Magic-extracted netlist, in ngspice, at the
+three corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C):
+
+* tie slice:   V(TIE_HI) and V(TIE_LO), unloaded (a static control drives gates only);
+* decap slice: capacitance VDD-VSS (AC at AC_FREQ, C = Im(I) / (2 pi f V)) and the DC
+               leakage current from VDD at the corner's supply.
+
+    python -m flintmux.verify.slicebench            # measure and print
+    python -m flintmux.verify.slicebench --commit   # also write reports/slices.toml (the datasheets' figures)
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+from flintmux.conditions import CORNERS, PDK_NAME
+from flintmux.errors import FlowError
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.tech import kit_root
+from flintmux.layout.template import ROOT
+from flintmux.tools import run
+from flintmux.verify.funcsim import rewrite_spice, subckt_ports
+from flintmux.verify.kit import extract, need_tool
+
+WORK = BUILD / "slicebench"
+AC_FREQ = 1e6          # Hz: well below the decap's RC corner, so Im(I) is the capacitance
+COMMAND = "python -m flintmux.verify.slicebench --commit"
+
+
+def extracted(spec, workdir: Path = WORK) -> tuple[Path, list[str]]:
+    """Build the slice, extract it with Magic (C to ground and coupling); (netlist, ports)."""
+    gds = build_cell(spec, workdir / "gds")
+    net = extract(spec.name, gds, workdir / "ext" / spec.name)
+    text, n = rewrite_spice(net.read_text())
+    out = net.with_suffix(".x.spice")
+    out.write_text(text)
+    return out, subckt_ports(text, spec.name)
+
+
+def ngspice(tag: str, deck_lines: list[str], prints: list[str], workdir: Path) -> dict[str, float]:
+    """Run one deck (kit .spiceinit, one thread) and return the printed name = value pairs."""
+    need_tool("ngspice")
+    workdir.mkdir(parents=True, exist_ok=True)
+    ngdir = kit_root() / "libs.tech" / "ngspice"
+    shutil.copyfile(ngdir / ".spiceinit", workdir / ".spiceinit")
+    with open(workdir / ".spiceinit", "a") as fh:
+        fh.write("\nset num_threads=1\n")     # ngspice's OpenMP threads busy-wait (FLOW_NOTES)
+    deck = workdir / f"{tag}.cir"
+    deck.write_text("\n".join([f"* {tag}", *deck_lines, ".control", *prints, ".endc", ".end"]) + "\n")
+    env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(kit_root().parent))
+    r = run(["ngspice", "-b", str(deck)], cell=tag, step="sim", log=workdir / f"{tag}.log", cwd=workdir, env=env)
+    vals = {}
+    for m in re.finditer(r"^([\w()]+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    if not vals:
+        raise FlowError(f"ngspice printed no result for {tag}; see {workdir / (tag + '.log')}")
+    return vals
+
+
+def _head(corner: str, net: Path) -> list[str]:
+    c = CORNERS[corner]
+    lib = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    return [f".lib '{lib}' {c['lib']}", f".include '{net}'", f".temp {c['temp']}", ".option noacct"]
+
+
+def tie_dc(spec, corner: str, workdir: Path = WORK) -> dict[str, float]:
+    """V(TIE_HI), V(TIE_LO) and VDD at one corner, unloaded."""
+    net, ports = extracted(spec, workdir)
+    vdd = CORNERS[corner]["vdd"]
+    nodes = {"VDD": "vdd", "VSS": "0", "VBIAS": "vbias", "TIE_HI": "hi", "TIE_LO": "lo"}
+    lines = _head(corner, net) + [f"Vdd vdd 0 {vdd}", "Rbias vbias 0 1G",
+                                  f"X1 {' '.join(nodes[p] for p in ports)} {spec.name}"]
+    v = ngspice(f"tie_{corner}", lines, ["op", "print v(hi) v(lo)"], workdir / spec.name)
+    return {"vdd": vdd, "hi": v["v(hi)"], "lo": v["v(lo)"]}
+
+
+def decap_figures(spec, corner: str, workdir: Path = WORK) -> dict[str, float]:
+    """Capacitance (pF) and leakage (nA) VDD-VSS at one corner."""
+    net, ports = extracted(spec, workdir)
+    vdd = CORNERS[corner]["vdd"]
+    nodes = {"VDD": "vdd", "VSS": "0", "VBIAS": "vbias"}
+    lines = _head(corner, net) + [f"Vdd vdd 0 DC {vdd} AC 1", "Rbias vbias 0 1G",
+                                  f"X1 {' '.join(nodes[p] for p in ports)} {spec.name}"]
+    prints = ["op", "let ileak = -i(vdd)", "print ileak",
+              f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}", f"let cap = imag(-i(vdd)) / (2 * pi * {AC_FREQ:g})",
+              "print cap"]
+    v = ngspice(f"decap_{corner}", lines, prints, workdir / spec.name)
+    return {"vdd": vdd, "cap_pF": v["cap"] * 1e12, "leak_nA": v["ileak"] * 1e9}
+
+
+MEASURED = ROOT / "reports" / "slices.toml"
+TIE_MARGIN = 0.01      # outputs within 1 % of VDD of their rail, unloaded (tests/test_slices.py)
+# decap figures in the datasheet against a fresh measurement (tests/test_slices.py): the
+# datasheet rounds to 4 digits; the bench is deterministic, so 1 % covers rounding only
+DECAP_TOLERANCE = 0.01
+BENCHES = {
+    "tie": dict(fn=tie_dc, columns=["VDD V", "TIE_HI V", "TIE_LO V"], keys=["vdd", "hi", "lo"],
+                method="Operating point, outputs unloaded (a static control drives gates only)."),
+    "decap": dict(fn=decap_figures, columns=["VDD V", "C pF", "leakage nA"], keys=["vdd", "cap_pF", "leak_nA"],
+                  method=f"Capacitance from the AC current at {AC_FREQ:g} Hz (C = Im(I) / 2 pi f V); "
+                         "leakage = DC current from VDD at the corner's supply."),
+}
+
+
+def measure(spec) -> dict:
+    kind = spec.name.split("_")[1].removesuffix("slice")
+    b = BENCHES[kind]
+    rows = {c: [b["fn"](spec, c)[k] for k in b["keys"]] for c in CORNERS}
+    return dict(command=COMMAND, method=b["method"], columns=b["columns"], corners=rows)
+
+
+def toml_text(results: dict[str, dict]) -> str:
+    out = ["# Slice DC figures, measured by `python -m flintmux.verify.slicebench --commit` on the",
+           "# Magic-extracted netlists; the datasheets (cells/<name>/datasheet.md) quote them.", ""]
+    for name, r in results.items():
+        out += [f"[{name}]", f'command = "{r["command"]}"', f'method = "{r["method"]}"',
+                "columns = [" + ", ".join(f'"{c}"' for c in r["columns"]) + "]",
+                f"[{name}.corners]"]
+        out += [f"{c} = [" + ", ".join(f"{v:.6g}" for v in vals) + "]" for c, vals in r["corners"].items()]
+        out.append("")
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m flintmux.verify.slicebench", description=__doc__.splitlines()[0])
+    ap.add_argument("--commit", action="store_true", help=f"write {MEASURED.relative_to(ROOT)}")
+    a = ap.parse_args(argv)
+    try:
+        from flintmux.layout.library import SLICES
+        results = {}
+        for spec in SLICES.values():
+            if spec.name.split("_")[1].removesuffix("slice") in BENCHES:
+                results[spec.name] = r = measure(spec)
+                for c, vals in r["corners"].items():
+                    print(f"[bench] {spec.name:22s} {c:16s} " +
+                          "  ".join(f"{k} {v:.4g}" for k, v in zip(r["columns"], vals)))
+        if a.commit:
+            MEASURED.write_text(toml_text(results))
+            print(f"[bench] wrote {MEASURED}")
+    except (FlowError, ValueError) as exc:
+        print(f"flintmux: error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
