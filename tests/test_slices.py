@@ -204,3 +204,34 @@ def test_tie_no_gate_on_a_rail():
         assert not gates_on_rails(text), f"{TIE} {what}: gate on a rail: {gates_on_rails(text)}"
     # the check can fail: the kit-style decap line (gate on VDD) is caught
     assert gates_on_rails("MN0 VSS VDD VSS VSS sg13_lv_nmos w=1u l=1u")
+
+
+# ----------------------------------------------------------------- decap slice: figures vs datasheet
+DECAP = "flintmux_decapslice_1"
+
+
+@pytest.fixture(scope="module")
+def decap_fresh():
+    spec = SLICES[DECAP]
+    return {c: [SB.decap_figures(spec, c, OUT / "bench")[k] for k in SB.BENCHES["decap"]["keys"]]
+            for c in CORNERS}
+
+
+def test_decap_figures_match_datasheet(decap_fresh):
+    sheet = SB.datasheet_figures(SLICES[DECAP].folder / "datasheet.md")
+    assert set(sheet) == set(CORNERS), f"datasheet corners {sorted(sheet)}"
+    bad = SB.compare_to_datasheet(decap_fresh, sheet)
+    assert not bad, f"{DECAP} datasheet vs a fresh measurement (tolerance {SB.DECAP_TOLERANCE:.0%}): {bad}"
+
+
+def test_decap_datasheet_check_can_fail(decap_fresh):
+    sheet = SB.datasheet_figures(SLICES[DECAP].folder / "datasheet.md")
+    off = {c: [v * 1.05 if k == 1 else v for k, v in enumerate(vals)] for c, vals in sheet.items()}
+    assert any("column 2" in b for b in SB.compare_to_datasheet(decap_fresh, off))
+
+
+def test_decap_short_is_caught_by_lvs(sgds, tmp_path):
+    """A via joining the VSS spine to the VDD strap: the kit LVS no longer matches."""
+    bad = _short_vdd_to_vss(sgds[DECAP], DECAP, tmp_path / f"{DECAP}.gds")
+    res = slice_lvs(SLICES[DECAP], bad, OUT / "lvs_damage" / DECAP)
+    assert not res.ok, res.message

@@ -31,11 +31,22 @@ AC_FREQ = 1e6          # Hz: well below the decap's RC corner, so Im(I) is the c
 COMMAND = "python -m flintmux.verify.slicebench --commit"
 
 
+_EXTRACTED: dict[tuple[str, Path], tuple[Path, list[str]]] = {}
+
+
 def extracted(spec, workdir: Path = WORK) -> tuple[Path, list[str]]:
-    """Build the slice, extract it with Magic (C to ground and coupling); (netlist, ports)."""
+    """Build the slice, extract it with Magic (C to ground and coupling); (netlist, ports).
+    Once per slice and work folder in a process (the corners share it)."""
+    key = (spec.name, workdir)
+    if key not in _EXTRACTED:
+        _EXTRACTED[key] = _extract(spec, workdir)
+    return _EXTRACTED[key]
+
+
+def _extract(spec, workdir: Path) -> tuple[Path, list[str]]:
     gds = build_cell(spec, workdir / "gds")
     net = extract(spec.name, gds, workdir / "ext" / spec.name)
-    text, n = rewrite_spice(net.read_text())
+    text, _ = rewrite_spice(net.read_text())
     out = net.with_suffix(".x.spice")
     out.write_text(text)
     return out, subckt_ports(text, spec.name)
@@ -149,3 +160,31 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def datasheet_figures(path: Path) -> dict[str, list[float]]:
+    """The measured table of a slice datasheet: {corner: [values]} (columns as written)."""
+    rows, inside = {}, False
+    for ln in path.read_text().splitlines():
+        if ln.startswith("## Measured"):
+            inside = True
+        elif ln.startswith("## "):
+            inside = False
+        elif inside and ln.startswith("| ") and not ln.startswith("| corner"):
+            f = [c.strip() for c in ln.strip("|").split("|")]
+            rows[f[0]] = [float(v) for v in f[1:]]
+    return rows
+
+
+def compare_to_datasheet(fresh: dict[str, list[float]], sheet: dict[str, list[float]],
+                         tolerance: float = DECAP_TOLERANCE) -> list[str]:
+    """Where a fresh measurement differs from the datasheet by more than ``tolerance`` (relative)."""
+    bad = []
+    for corner, vals in fresh.items():
+        if corner not in sheet:
+            bad.append(f"{corner}: not in the datasheet")
+            continue
+        for k, (a, b) in enumerate(zip(vals, sheet[corner])):
+            if abs(a - b) > tolerance * max(abs(a), abs(b)):
+                bad.append(f"{corner} column {k + 1}: measured {a:.4g}, datasheet {b:.4g}")
+    return bad

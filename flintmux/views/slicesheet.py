@@ -28,7 +28,10 @@ DESCRIPTION = {
            "device drain whose gate is an internal node (as the kit's sg13g2_tiehi/tielo protect "
            "their outputs).",
     "decap": "Decap slice: MOS capacitance between VDD and VSS, NMOS (gate VDD) over the substrate "
-             "tie, PMOS (gate VSS) in the NWell under the VDD strap.",
+             "tie, PMOS (gate VSS) in the NWell under the VDD strap. Devices: thin-oxide lv "
+             "(sg13_lv_nmos/pmos), as the kit's sg13g2_decap_* cells: roughly 2.5x the capacitance "
+             "per area of the 3.3 V thick oxide, at the price of gate leakage, which is measured "
+             "below (a thick-oxide decap would leak far less and hold far less charge per slice).",
 }
 
 

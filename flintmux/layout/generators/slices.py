@@ -168,3 +168,107 @@ def tie_add_pins(s: SliceCell, d: dict) -> list[tuple[float, float]]:
         s.rect(c.pin_layer, x - half, y - half, x + half, top)
         s.label(net, c.pin_layer, (x - half, y - half, x + half, top), "OUTPUT")
     return [(xl, half), (xh, half)]
+
+
+# ----------------------------------------------------------------- decap slice
+def decap_slice(*, name: str, canvas: Slice | None = None) -> SliceCell:
+    """Decap slice: NMOS (gate VDD, source/drain/bulk VSS) over the substrate tie and PMOS
+    (gate VSS, source/drain/bulk VDD) in the NWell under the NWell tie, gate length
+    [slice] decap_length, fingers filling the width; thin-oxide lv devices (the kit's
+    decaps are lv too: about 2.5x the capacitance per area of the 3.3 V oxide, at the
+    price of gate leakage, measured and stated in the datasheet)."""
+    s = _cell(name, canvas)
+    s.frame()
+    dev = decap_place(s)
+    decap_route(s, dev)
+    decap_add_pins(s, dev)
+    s.ties(nwell_bottom=dev["nwell_bottom"])
+    return s
+
+
+def _finger_row(s: SliceCell, *, x0: float, x1: float, y0: float, y1: float, length: float,
+                bus_y: float, bus_h: float) -> list[float]:
+    """Activ x0..x1 / y0..y1 with gate fingers of ``length`` and contact columns between
+    them (c g c g ... c), the fingers joined by a poly bus centred on bus_y. Returns the
+    x of each contact column."""
+    a, end = R["Cnt.a"], snap(R["Cnt.a"] / 2 + R["Cnt.c"])
+    cp = snap(a + 2 * R["Cnt.f"] + length)          # contact column to contact column
+    n = int((x1 - x0 - 2 * end) // cp)
+    if n < 1:
+        raise ValueError(f"{s.name}: no room for a decap finger of length {length} um")
+    xc0 = snap((x0 + x1 - n * cp) / 2)
+    cols = [snap(xc0 + i * cp) for i in range(n + 1)]
+    s.rect("Activ", cols[0] - end, y0, cols[-1] + end, y1)
+    pp = snap(a / 2 + R["Cnt.d"])
+    g0, g1 = (y0 - R["Gat.c"], bus_y + pp) if bus_y > y1 else (bus_y - pp, y1 + R["Gat.c"])
+    for xa, xb in zip(cols, cols[1:]):
+        xg = (xa + xb) / 2
+        s.rect("GatPoly", xg - length / 2, g0, xg + length / 2, g1)
+    s.rect("GatPoly", cols[0] + cp / 2 - length / 2, bus_y - pp, cols[-1] - cp / 2 + length / 2, bus_y + pp)
+    s.cont_row(cols[0] + cp / 2 - length / 2 + R["Cnt.d"], cols[-1] - cp / 2 + length / 2 - R["Cnt.d"], bus_y)
+    # contact columns over the Activ, their Metal1 to the caller
+    pitch = snap(a + R["Cnt.b"])
+    k = int((y1 - y0 - 2 * R["Cnt.c"] - a) // pitch) + 1
+    ys = snap((y0 + y1 - (k - 1) * pitch) / 2)
+    for x in cols:
+        for j in range(k):
+            yc = ys + j * pitch
+            s.rect("Cont", x - a / 2, yc - a / 2, x + a / 2, yc + a / 2)
+    return cols
+
+
+def decap_place(s: SliceCell) -> dict:
+    """Two finger rows meeting at mid-height: NMOS below with its gate bus above it, PMOS
+    above with its gate bus below it; the buses ``sep`` either side of mid-height."""
+    f, c = s.f, s.canvas
+    length, m = c.decap_length, f.inset
+    if length < R["Gat.a"]:
+        raise ValueError(f"template decap_length {length} um is below the lv gate minimum {R['Gat.a']}")
+    pad = snap(R["V1.a"] + 2 * max(R["V1.c1"], R["M2.c1"]))      # bus width: holds a Via1
+    sep = snap(pad + R["M2.b"])                                    # bus centre from mid-height
+    # bus centre to Activ: contact-on-poly to Activ (Cnt.e), and the bus Metal1 clear of the
+    # contact columns' Metal1 (which ends an endcap above the last contact)
+    to_activ = snap(max(R["Cnt.e"] + R["Cnt.a"] / 2, pad / 2 + R["M1.b"] + R["M1.c1"] - R["Cnt.c"]))
+    mid = snap(f.height / 2)
+    yn0 = snap(f.sub_tie[1] + R["pSD.c1"] + R["pSD.j"])
+    yn1 = snap(mid - sep - to_activ)
+    yp1 = snap(f.nwell_tie[0] - R["pSD.d1"] - R["pSD.i"])
+    yp0 = snap(mid + sep + to_activ)
+    px = snap(m + max(R["NW.c"], R["pSD.c"]))     # PMOS inside the NWell and its implant inside the frame
+    d = dict(pad=pad, bus_n=snap(mid - sep), bus_p=snap(mid + sep), n=(yn0, yn1), p=(yp0, yp1),
+             ncols=_finger_row(s, x0=m, x1=f.width - m, y0=yn0, y1=yn1, length=length,
+                               bus_y=snap(mid - sep), bus_h=pad),
+             pcols=_finger_row(s, x0=px, x1=f.width - px, y0=yp0, y1=yp1, length=length,
+                               bus_y=snap(mid + sep), bus_h=pad))
+    s.rect("pSD", px - R["pSD.c"], yp0 - R["pSD.i"], f.width - px + R["pSD.c"], f.nwell_tie[0] - R["pSD.d1"])
+    d["nwell_bottom"] = snap(yp0 - R["NW.c"])
+    return d
+
+
+def decap_route(s: SliceCell, d: dict) -> None:
+    """Source/drain columns to their tie bar on Metal1; each gate bus on Metal1, Via1 and a
+    spine-layer bar to the other supply's spine (NMOS gates to VDD, PMOS gates to VSS)."""
+    f, m1 = s.f, _m1w()
+    a = R["Cnt.a"]
+    for cols, (y0, y1), bar in ((d["ncols"], d["n"], f.sub_tie), (d["pcols"], d["p"], f.nwell_tie)):
+        for x in cols:
+            if bar is f.sub_tie:
+                s.rect("Metal1", x - m1 / 2, bar[0], x + m1 / 2, snap(y1 - R["Cnt.c"] + R["M1.c1"]))
+            else:
+                s.rect("Metal1", x - m1 / 2, snap(y0 + R["Cnt.c"] - R["M1.c1"]), x + m1 / 2, bar[1])
+    half, gap = d["pad"] / 2, R["M2.b"]
+    # the bar runs to its own spine and stops the spacing rule short of the other one
+    for cols, y, spine in ((d["ncols"], d["bus_n"], "vdd"), (d["pcols"], d["bus_p"], "vss")):
+        x0, x1 = cols[0] - a / 2, cols[-1] + a / 2
+        s.rect("Metal1", x0, y - half, x1, y + half)
+        if spine == "vdd":
+            b0, b1 = snap(max(x0, f.vss_spine[1] + gap)), f.vdd_spine[1]
+        else:
+            b0, b1 = f.vss_spine[0], snap(min(x1, f.vdd_spine[0] - gap))
+        s.via_array("Metal1", (max(x0, b0), y - half, min(x1, b1), y + half), inner=True)
+        s.rect(f.spine_layer, b0, y - half, b1, y + half)
+
+
+def decap_add_pins(s: SliceCell, d: dict) -> None:
+    """None beyond the frame's VDD, VSS and VBIAS: a decap has no signal pin."""
+    return None
