@@ -35,12 +35,14 @@ build: setup
 	@$(PY) -m flintmux.views.lef
 	@$(PY) -m flintmux.views.datasheet --pictures
 	@$(PY) -m flintmux.views.datasheet
+	@$(PY) -m flintmux.views.slicesheet
 
 # the deliberate update of the committed views (review the diff, then commit):
 # LEF from the layout and datasheets from the committed Liberty/LEF into cells/<name>/
 views: build
 	@$(PY) -m flintmux.views.lef --commit
 	@$(PY) -m flintmux.views.datasheet --commit
+	@$(PY) -m flintmux.views.slicesheet --commit
 
 # the committed Liberty (cells/*/*.lib, lib/*.lib): characterize and write them (tens of minutes)
 views-liberty: setup

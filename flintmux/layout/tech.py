@@ -74,6 +74,7 @@ def _rules() -> dict[str, float]:
         "M4.a": _P["Metal4"].min_width,
         "M4.b": _P["Metal4"].min_space,
         "NW.b": _P["NWell"].min_space,
+        "NW.b1": 1.80,                                  # kit NW.b1: PWell between NWells of different nets
         "pSD.b": _P["pSD"].min_space,
         "M2.b": _P["Metal2"].min_space,
         "NW.a": _P["NWell"].min_width,
