@@ -31,14 +31,27 @@ def sgds():
     return {n: build_cell(SLICES[n], OUT / "gds") for n in NAMES}
 
 
+DAMAGED = "flintmux_tieslice_1_m1cut"     # a Metal1 gap of the tie slice closed below M1.b
+
+
 @pytest.fixture(scope="module")
 def sdrc(sgds):
-    return run_drc(sgds, OUT / "drc", arrange=column_layout)
+    """One kit DRC run: every slice's column, and a damaged tie slice's column (same run)."""
+    from flintmux.verify.damage import spacing_cut
+    bad = OUT / "gds" / f"{DAMAGED}.gds"
+    spacing_cut(sgds["flintmux_tieslice_1"], "flintmux_tieslice_1", bad)
+    return run_drc({**sgds, DAMAGED: bad}, OUT / "drc", arrange=column_layout)
+
+
+def test_slice_drc_catches_a_spacing_cut(sdrc):
+    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(DAMAGED + ":")}
+    assert any(k.endswith(":M1.b") for k in mine), f"the M1.b cut in {DAMAGED} was not reported: {sdrc.by_block}"
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_slice_drc_clean(name, sdrc):
-    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(name + ":") or k.startswith("?:")}
+    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(name + ":")
+            or (k.startswith("?:"))}
     assert not mine, f"DRC violations in the {name} column: {mine} (report in {sdrc.run_dir})"
 
 
