@@ -15,9 +15,11 @@ from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tristate import tristate
 from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
 from flintmux.layout.generators.mux2tg import mux2tg1
+from flintmux.layout.generators.dly import dly
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
+DLY_OUT = (0.74, 1.12, 0.13)        # delay chains' output inverter (wn, wp, L): the kit's x1
 
 
 @dataclass(frozen=True)
@@ -100,6 +102,11 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],
+    # --- fixed delay chains (issue 16): long-channel inner stages, kit x1 output inverter;
+    # sizes from bench/delay_sizing.py (reports/delay_sizing.md) ---
+    *[CellSpec(f"flintmux_dly{n}_1", dly, dict(stages=[inner] * (n - 1) + [DLY_OUT]), ("A",), ("X",),
+               function={"X": "A"}, kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1"))
+      for n, inner in ((2, (0.30, 0.75, 1.0)), (4, (0.30, 0.60, 0.6)), (8, (0.30, 0.60, 0.40)))],
 ]}
 
 

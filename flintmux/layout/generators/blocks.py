@@ -37,7 +37,7 @@ def plan(wn: float, wp: float) -> dict[str, float]:
     r = _row()
     wmin = max(R["Act.a"], R["Cnt.a"] + 2 * R["Cnt.c"])
     for nm, w in (("wn", wn), ("wp", wp)):
-        if w < wmin:
+        if w < wmin - 1e-9:
             raise ValueError(f"{nm}={w} um is below the minimum contacted width {wmin} um")
     n0 = r.nmos_bottom
     n1 = snap(n0 + wn)
@@ -79,6 +79,20 @@ CG = CONT_TO_GATE            # contact column next to a gate (room for a pin bar
 GG = GATE_TO_GATE            # two stacked gates, uncontacted diffusion between
 GG_PAD = snap(max(POLY_PAD + R["Gat.b"], _row().pin_width + R["M1.b"]))   # stacked, both padded
 CG_BAR = snap(_row().pin_width + R["M1.b"])   # a 0.26 via bar on a column next to a gate bar
+
+
+def cont_to_gate(l: float) -> float:
+    """CG for a gate of length ``l``: Cnt.f from the gate edge, and room for a pin bar
+    over the gate (the same two bounds as draw.CONT_TO_GATE, which is the L-min case)."""
+    return snap(max(R["Cnt.a"] / 2 + R["Cnt.f"] + l / 2,
+                    _row().pin_width / 2 + R["M1.b"] + R["M1.a"] / 2))
+
+
+def block_gap() -> float:
+    """Space between the end columns' Activ of two neighbouring blocks that share no
+    column: Activ space, and Metal1 space between two widened output bars."""
+    r = _row()
+    return snap(max(R["Act.b"], R["M1.b"] + 2 * (r.pin_width - R["M1.a"] / 2 - END_EXT)))
 
 
 def _place_columns(xc0: float, gaps: list[float], flip: bool) -> list[float]:
@@ -144,8 +158,9 @@ def _in_bar(c: RowCell, g: float, y, band: str = "up") -> Box:
     return tuple(snap(v) for v in box)
 
 
-def _gate(c: RowCell, g: float, y0: float, y1: float) -> None:
-    c.rect("GatPoly", g - R["Gat.a"] / 2, y0, g + R["Gat.a"] / 2, y1)
+def _gate(c: RowCell, g: float, y0: float, y1: float, l: float | None = None) -> None:
+    h = (R["Gat.a"] if l is None else l) / 2
+    c.rect("GatPoly", g - h, y0, g + h, y1)
 
 
 def _strips(c: RowCell, xs: list[float], y) -> None:
@@ -163,9 +178,9 @@ def _split_gate(c: RowCell, g: float, y) -> None:
     c.poly_contact(g, y["yb"])
 
 
-def _full_gate(c: RowCell, g: float, y, strap: bool = False) -> None:
+def _full_gate(c: RowCell, g: float, y, strap: bool = False, l: float | None = None) -> None:
     ext = R["Gat.c"]
-    _gate(c, g, y["n0"] - ext, y["strap1"] if strap else y["p1"] + ext)
+    _gate(c, g, y["n0"] - ext, y["strap1"] if strap else y["p1"] + ext, l)
 
 
 # --------------------------------------------------------------- blocks -------
@@ -211,36 +226,83 @@ def widen(y: dict[str, float], wn: float | None, wp: float | None) -> dict[str, 
 
 
 def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False,
-        wn: float | None = None, wp: float | None = None) -> Placed:
+        wn: float | None = None, wp: float | None = None, l: float | None = None,
+        narrow_rail: bool = False, in_bar: str = "full", thin_out: bool = False) -> Placed:
     """Inverter, nf fingers: rail | A | Y | A | rail ... (natural order).
 
     The input is one full-height bar (gates joined by the top poly strap); each
     output column carries a full-height bar widened away from the input bar.
-    ``wn``/``wp`` widen this block's strips beyond the cell plan (see widen).
+    ``wn``/``wp`` widen this block's strips beyond the cell plan (see widen);
+    ``l`` is the gate length (default the minimum, Gat.a). ``narrow_rail``: the
+    first rail column keeps the cell plan's strips (it is shared with a narrower
+    neighbour whose gate may sit closer than Gat.d to a wider Activ); the widened
+    strips start END_EXT past that column (nf=1 only). ``in_bar`` "pad": no
+    full-height input bar, pin A is the gate contact's landing (the caller routes
+    it; a full bar beside the output bar couples input and output); "low": a bar
+    from the bottom of the Metal1 span up to the contact only. ``thin_out``:
+    the output column stays Metal1 minimum width (less coupling to a neighbouring
+    bar); the caller lands its Via1 with its own pad (nf=1 only).
     """
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
-    y = widen(y, wn, wp)
-    xs = _place_columns(xc0, [CG] * (2 * nf), flip)
+    if l is not None and l < R["Gat.a"] - 1e-9:
+        raise ValueError(f"l={l} um is below the minimum gate length {R['Gat.a']} um")
+    if narrow_rail and nf != 1:
+        raise ValueError("narrow_rail needs nf=1")
+    y0, y = y, widen(y, wn, wp)
+    xs = _place_columns(xc0, [CG if l is None else cont_to_gate(l)] * (2 * nf), flip)
     gates, conts = xs[1::2], xs[0::2]
-    _strips(c, xs, y)
+    if narrow_rail:
+        # the wide strips start between the rail contacts and the neighbour's gate, Gat.d
+        # from any gate that keeps Cnt.f from those contacts (and so Act.c beyond our own
+        # gate); the rail contacts stay inside the narrow strips (Cnt.c)
+        rail, s = xs[0], (1 if xs[1] > xs[0] else -1)
+        jog = snap(rail - s * (R["Cnt.a"] / 2 + R["Cnt.f"] - R["Gat.d"]))
+        for lo, hi in (("n0", "n1"), ("p0", "p1")):
+            c.rect("Activ", rail - s * END_EXT, y0[lo], rail + s * END_EXT, y0[hi])
+            c.rect("Activ", jog, y[lo], xs[-1] + s * END_EXT, y[hi])
+    else:
+        _strips(c, xs, y)
     for g in gates:
-        _full_gate(c, g, y, strap=nf > 1)
+        _full_gate(c, g, y, strap=nf > 1, l=l)
     if nf > 1:
         g0, g1 = min(gates), max(gates)
         c.rect("GatPoly", g0 - R["Gat.a"] / 2, y["strap0"], g1 + R["Gat.a"] / 2, y["strap1"])
-    nc, pc = _contacts(c, conts, y)
+    if narrow_rail:
+        nc, pc = _contacts(c, conts[1:], y)
+        n0, p0 = _contacts(c, conts[:1], y0)
+        nc.update(n0)
+        pc.update(p0)
+    else:
+        nc, pc = _contacts(c, conts, y)
     for i, xc in enumerate(conts):
         if i % 2 == 0:
             _to_rails(c, xc, nc, pc)
     pad_g = gates[0]
     c.poly_contact(pad_g, y["yb"])
-    pins = {"A": _in_bar(c, pad_g, y, "full")}
+    if in_bar == "full":
+        pins = {"A": _in_bar(c, pad_g, y, "full")}
+    elif in_bar == "pad":
+        h = c.rowt.pin_width / 2
+        pins = {"A": tuple(snap(v) for v in (pad_g - h, y["yb"] - h, pad_g + h, y["yb"] + h))}
+    elif in_bar == "low":          # from the bottom of the Metal1 span up to the contact
+        h = c.rowt.pin_width / 2
+        box = (pad_g - h, _m1_span(c)[0], pad_g + h, y["yb"] + h)
+        c.rect("Metal1", *box)
+        pins = {"A": tuple(snap(v) for v in box)}
+    else:
+        raise ValueError(f"in_bar={in_bar!r}: 'full', 'low' or 'pad'")
     outs = conts[1::2]
     for i, xc in enumerate(outs):
         side = (1 if xc > pad_g else -1) if nf == 1 else 0
         if nf > 1:        # between two gates, only A's own gate carries a bar
             side = 1 if xc > pad_g else -1
+        if thin_out and nf == 1:
+            m = R["M1.a"] / 2
+            lo, hi = _m1_span(c)
+            c.rect("Metal1", xc - m, lo, xc + m, hi)
+            pins["Y"] = (snap(xc - m), lo, snap(xc + m), hi)
+            continue
         pins["Y" if i == 0 else f"Y{i}"] = _out_bar(c, xc, nc, pc, side)
     ends = ("R", "R") if nf % 2 == 0 else ("R", "S")
     b = _placed("inv", xs, ends, pins, flip)
@@ -311,8 +373,7 @@ def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
     """
     r = _row()
     y = plan(wn, wp)
-    # spacing between blocks: Activ space, and Metal1 space between widened bars
-    gap = snap(max(R["Act.b"], R["M1.b"] + 2 * (r.pin_width - R["M1.a"] / 2 - END_EXT)))
+    gap = block_gap()
 
     def shares(p: Placed, pconn: dict, b: Placed, bconn: dict) -> bool:
         if p.ends[1] == "R" and b.ends[0] == "R":

@@ -1,0 +1,26 @@
+// type: dly
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   library          : flintmux (IHP SG13G2)
+//   module name      : flintmux_dly8_1
+//   cell_description : Delay cell, 8 inverters (long-channel inner stages), drive 1
+//*****************************************************************
+
+module flintmux_dly8_1 (X, A);
+
+	output X;
+	input A;
+
+	// Function
+
+	buf (X, A);
+
+	// Timing
+
+	specify
+		(A => X) = (0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
