@@ -54,10 +54,20 @@ def test_gate_contact_removed_caught_by_lvs(name, gds):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_inputs_swapped_caught_by_sim(name, gds):
+    """Two inputs swapped; a one-input cell (delay chain) gets an inner node cut instead:
+    the Via1 that lands its first inner net on the next stage's input removed."""
     spec = CELLS[name]
-    a, b = spec.inputs[:2]
     out = DMG / "swap" / f"{name}.gds"
-    swap_labels(gds[name], name, out, a, b)
+    if len(spec.inputs) >= 2:
+        a, b = spec.inputs[:2]
+        swap_labels(gds[name], name, out, a, b)
+        what = f"swap {a}/{b}"
+    else:
+        vias = spec.draw().vias
+        net = sorted(vias)[0]
+        x, y = max(vias[net])                 # the landing furthest right: the next stage's input
+        remove_via(gds[name], name, out, x, y)
+        what = f"cut {net}"
     net = extract(name, out, DMG / "swap" / f"ext_{name}")
     vectors, warmup = spec.sim_vectors()
     try:
@@ -67,5 +77,5 @@ def test_inputs_swapped_caught_by_sim(name, gds):
         caught = not res.ok
     except FlowError:
         caught = True
-    record_damage(name, f"swap {a}/{b}", "SIM" if caught else "MISSED")
-    assert caught, f"extracted sim passed {name} with {a} and {b} swapped"
+    record_damage(name, what, "SIM" if caught else "MISSED")
+    assert caught, f"extracted sim passed {name} with {what}"

@@ -105,7 +105,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     # --- fixed delay chains (issue 16): long-channel inner stages, kit x1 output inverter;
     # sizes from bench/delay_sizing.py (reports/delay_sizing.md) ---
     *[CellSpec(f"flintmux_dly{n}_1", dly, dict(stages=[inner] * (n - 1) + [DLY_OUT]), ("A",), ("X",),
-               function={"X": "A"}, kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1"))
+               function={"X": "A"}, kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"))
       for n, inner in ((2, (0.30, 0.75, 1.0)), (4, (0.30, 0.60, 0.6)), (8, (0.30, 0.60, 0.40)))],
 ]}
 

@@ -1,0 +1,49 @@
+# flintmux_dly2_1
+
+Delay cell, 2 inverters (long-channel inner stages), drive 1.
+
+## Function
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 11.75 / 11.06 |
+| X | output | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 2.88 x 3.78 um = 10.89 um2 (6 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 2 sg13_lv_nmos (2 gate fingers, total W 1.04 um), 2 sg13_lv_pmos (2 gate fingers, total W 1.87 um).
+- Drawn by `flintmux.layout.generators.dly.dly` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_dly2_1](../../build/datasheets/flintmux_dly2_1.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_dly2_1.png (not committed).
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> X | combinational | 302.3 / 424.1 | 87.6 / 105.3 | 521.3 / 657.2 |
+
+## Power
+
+- Leakage (mean over input states): 141.4 pW typ, 807.8 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_dly2_1 | 10.89 | A -> X | 302.3 / 424.1 | 11.75 |
+| sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
+| sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

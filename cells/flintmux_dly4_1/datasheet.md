@@ -1,0 +1,49 @@
+# flintmux_dly4_1
+
+Delay cell, 4 inverters (long-channel inner stages), drive 1.
+
+## Function
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 6.94 / 6.52 |
+| X | output | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 5.28 x 3.78 um = 19.96 um2 (11 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (4 gate fingers, total W 1.64 um), 4 sg13_lv_pmos (4 gate fingers, total W 2.92 um).
+- Drawn by `flintmux.layout.generators.dly.dly` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_dly4_1](../../build/datasheets/flintmux_dly4_1.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_dly4_1.png (not committed).
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> X | combinational | 707.0 / 815.2 | 82.6 / 91.1 | 1159.9 / 1298.4 |
+
+## Power
+
+- Leakage (mean over input states): 372.8 pW typ, 1707.0 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_dly4_1 | 19.96 | A -> X | 707.0 / 815.2 | 6.94 |
+| sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
+| sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

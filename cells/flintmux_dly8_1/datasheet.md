@@ -1,0 +1,49 @@
+# flintmux_dly8_1
+
+Delay cell, 8 inverters (long-channel inner stages), drive 1.
+
+## Function
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Pins
+
+| pin | direction | capacitance fF (typ / slow) |
+|---|---|---|
+| A | input | 5.43 / 5.17 |
+| X | output | - |
+| VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Physical
+
+- Size 8.64 x 3.78 um = 32.66 um2 (18 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 8 sg13_lv_nmos (8 gate fingers, total W 2.84 um), 8 sg13_lv_pmos (8 gate fingers, total W 5.32 um).
+- Drawn by `flintmux.layout.generators.dly.dly` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+
+![layout of flintmux_dly8_1](../../build/datasheets/flintmux_dly8_1.png)
+
+Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels per um; `make` builds it from the generator into build/datasheets/flintmux_dly8_1.png (not committed).
+
+## Timing (50 ps input slew 20-80 %, 10 fF load; from the Liberty, post-layout)
+
+| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
+|---|---|---|---|---|
+| A -> X | combinational | 1079.7 / 1146.8 | 71.2 / 73.3 | 1752.5 / 1837.7 |
+
+## Power
+
+- Leakage (mean over input states): 621.9 pW typ, 2999.0 pW slow. Internal energy tables are in the Liberty.
+
+## Against the kit (typ, same slew and load)
+
+Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
+
+| cell | area um2 | arc | rise / fall ps | input cap fF |
+|---|---|---|---|---|
+| flintmux_dly8_1 | 32.66 | A -> X | 1079.7 / 1146.8 | 5.43 |
+| sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
+| sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |
