@@ -111,6 +111,9 @@ def sweep_chains() -> list[Chain]:
     grid += list(itertools.product((8,), (0.4, 0.45, 0.47), ((0.30, 0.45), (0.30, 0.60)), ("long",)))
     # a 4-chain between the 2- and 8-chains in delay, with margin over the kit per area
     grid += list(itertools.product((4,), (0.6,), ((0.30, 0.45), (0.30, 0.60)), ("long",)))
+    # a short first stage keeps the input capacitance near the kit's (~1.5 fF instead of 5-12)
+    grid += list(itertools.product((4,), (0.6, 0.75, 0.9), ((0.30, 0.60),), ("short",)))
+    grid += list(itertools.product((8,), (0.4, 0.45, 0.5), ((0.30, 0.60),), ("short",)))
     for n, l, (wn, wp), first in grid:
         inner = (wn, wp, l)
         st = [inner] * (n - 1) + [OUT_STAGE]

@@ -76,6 +76,27 @@ def markdown(res: dict, order: list[str], seconds: float) -> str:
     return "\n".join(o)
 
 
+def liberty_rows(corners=("typ", "slow")) -> str:
+    """As STA sees it: our post-layout Liberty against the kit's own (pre-layout) Liberty,
+    A->X mean of cell_rise/cell_fall at 50 ps slew / 10 fF, area, C(A), cell leakage."""
+    from bench.peer_table import area, kit_lib, mean_delay, our_lib
+    from flintmux.views import libread as L
+    o = ["## As STA sees it: Liberty, ours (post-layout) vs the kit's (pre-layout)", "",
+         f"Mean of cell_rise and cell_fall A->X at 50 ps slew, {LOAD_FF:g} fF (bilinear, as STA); "
+         "C(A) = Liberty pin capacitance; leakage = cell_leakage_power.", "",
+         "| corner | cell | area um2 | delay ps | ps/um2 | C(A) fF | leakage pW |", "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        klib = L.load(kit_lib(corner))
+        for cell in OURS + KIT_DLY:
+            lib = klib if cell.startswith("sg13g2") else L.load(our_lib(cell, corner))
+            a = area(lib, cell)
+            d = mean_delay(lib, cell, "X", "A", LOAD_FF / 1000, 0.050)
+            leak = float(L.cell(lib, cell).attrs.get("cell_leakage_power", "nan"))
+            o.append(f"| {corner} | {cell} | {a:.2f} | {d:.0f} | {d / a:.1f} | "
+                     f"{1000 * L.pin_cap(lib, cell, 'A'):.2f} | {leak:.0f} |")
+    return "\n".join(o) + "\n"
+
+
 def best_kit(res: dict, corner: str, key: str) -> float:
     """The kit's best figure of merit (extracted) at a corner: key 'area' or 'energy'."""
     r = res[corner]
@@ -96,7 +117,7 @@ def main(argv=None) -> int:
     except FlowError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    md = markdown(res, order, secs)
+    md = markdown(res, order, secs) + "\n" + liberty_rows()
     print(md)
     if a.report:
         write_report(a.report, md)

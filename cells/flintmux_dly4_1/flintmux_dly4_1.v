@@ -4,7 +4,7 @@
 //*****************************************************************
 //   library          : flintmux (IHP SG13G2)
 //   module name      : flintmux_dly4_1
-//   cell_description : Delay cell, 4 inverters (long-channel inner stages), drive 1
+//   cell_description : Delay cell, 4 inverters (short input stage, long-channel inner stages), drive 1
 //*****************************************************************
 
 module flintmux_dly4_1 (X, A);

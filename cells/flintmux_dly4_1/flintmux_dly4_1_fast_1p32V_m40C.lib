@@ -51,13 +51,13 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
   }
   cell (flintmux_dly4_1) {
     area : 19.9584;
-    cell_leakage_power : 853.5;
+    cell_leakage_power : 987.1;
     leakage_power () {
-      value : 953.1;
+      value : 1033;
       when : "!A";
     }
     leakage_power () {
-      value : 753.8;
+      value : 941;
       when : "A";
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.4407, 0.4553, 0.4924, 0.5692, 0.7293", \
-            "0.4609, 0.4755, 0.5127, 0.5897, 0.7499", \
-            "0.5158, 0.5304, 0.5676, 0.6448, 0.8055", \
-            "0.5809, 0.5956, 0.6329, 0.7101, 0.8708", \
-            "0.5766, 0.5913, 0.6287, 0.7061, 0.8666" \
+            "0.4955, 0.5113, 0.5514, 0.6311, 0.7926", \
+            "0.5245, 0.5404, 0.5805, 0.6605, 0.8223", \
+            "0.5935, 0.6094, 0.6496, 0.7298, 0.8925", \
+            "0.7531, 0.7691, 0.8093, 0.8895, 1.052", \
+            "0.8992, 0.9151, 0.9554, 1.036, 1.198" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03118, 0.0419, 0.07757, 0.1745, 0.4007", \
-            "0.03125, 0.04201, 0.07786, 0.1747, 0.4011", \
-            "0.0313, 0.04201, 0.07788, 0.175, 0.401", \
-            "0.03157, 0.04232, 0.07799, 0.1749, 0.4009", \
-            "0.03201, 0.0427, 0.07838, 0.1753, 0.4013" \
+            "0.03647, 0.04771, 0.08408, 0.1804, 0.4051", \
+            "0.03649, 0.04785, 0.08422, 0.1808, 0.4052", \
+            "0.03659, 0.04785, 0.08428, 0.1807, 0.4053", \
+            "0.03667, 0.04785, 0.08449, 0.1808, 0.4053", \
+            "0.03691, 0.04815, 0.08442, 0.1809, 0.4055" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.5143, 0.5345, 0.5762, 0.6525, 0.7936", \
-            "0.5367, 0.5534, 0.5951, 0.6715, 0.8125", \
-            "0.6255, 0.6421, 0.6838, 0.7603, 0.9017", \
-            "0.9152, 0.9318, 0.9736, 1.05, 1.192", \
-            "1.21, 1.226, 1.268, 1.345, 1.486" \
+            "0.4216, 0.4511, 0.4969, 0.5792, 0.7254", \
+            "0.4624, 0.4806, 0.5266, 0.609, 0.7554", \
+            "0.5248, 0.5429, 0.5888, 0.6715, 0.8185", \
+            "0.6358, 0.654, 0.6999, 0.7826, 0.9297", \
+            "0.7075, 0.7256, 0.7716, 0.8543, 1.001" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04061, 0.05166, 0.08477, 0.162, 0.3355", \
-            "0.04061, 0.0517, 0.08493, 0.1622, 0.3356", \
-            "0.04062, 0.05172, 0.08501, 0.1624, 0.336", \
-            "0.04091, 0.05194, 0.08508, 0.1625, 0.336", \
-            "0.04121, 0.05225, 0.08552, 0.1625, 0.3363" \
+            "0.04794, 0.05975, 0.09506, 0.1741, 0.3465", \
+            "0.04801, 0.05981, 0.0952, 0.1743, 0.347", \
+            "0.048, 0.05979, 0.09522, 0.1747, 0.3469", \
+            "0.04805, 0.05987, 0.09532, 0.1747, 0.347", \
+            "0.04828, 0.06005, 0.09553, 0.1746, 0.3471" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0198, 0.02244, 0.02249, 0.0209, 0.02343", \
-            "0.02192, 0.02175, 0.02179, 0.02233, 0.02318", \
-            "0.02169, 0.02151, 0.02156, 0.02219, 0.02077", \
-            "0.025, 0.0248, 0.02484, 0.0251, 0.02538", \
-            "0.03076, 0.03054, 0.03057, 0.03083, 0.03101" \
+            "0.02155, 0.02916, 0.02918, 0.02876, 0.02913", \
+            "0.02865, 0.02849, 0.02847, 0.02887, 0.03031", \
+            "0.02915, 0.02887, 0.02883, 0.02911, 0.02982", \
+            "0.03325, 0.03291, 0.03282, 0.03303, 0.03337", \
+            "0.03996, 0.03961, 0.03951, 0.03971, 0.03996" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02631, 0.0357, 0.03628, 0.03364, 0.03867", \
-            "0.03578, 0.03546, 0.03514, 0.03503, 0.04013", \
-            "0.03584, 0.03535, 0.03535, 0.0342, 0.03695", \
-            "0.03931, 0.03879, 0.0387, 0.03894, 0.03911", \
-            "0.04503, 0.04451, 0.04436, 0.04459, 0.04477" \
+            "0.02492, 0.03446, 0.03438, 0.03365, 0.03138", \
+            "0.03429, 0.0338, 0.03384, 0.03453, 0.04365", \
+            "0.03488, 0.03424, 0.03388, 0.03392, 0.03444", \
+            "0.03893, 0.03822, 0.03783, 0.03804, 0.03826", \
+            "0.04557, 0.04484, 0.04444, 0.0446, 0.04484" \
           );
         }
       }
@@ -143,11 +143,11 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007442;
-      rise_capacitance : 0.007441;
-      rise_capacitance_range (0.007441, 0.007441);
-      fall_capacitance : 0.007443;
-      fall_capacitance_range (0.007443, 0.007443);
+      capacitance : 0.003068;
+      rise_capacitance : 0.003068;
+      rise_capacitance_range (0.003068, 0.003068);
+      fall_capacitance : 0.003068;
+      fall_capacitance_range (0.003068, 0.003068);
     }
   }
 }

@@ -51,13 +51,13 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
   }
   cell (flintmux_dly4_1) {
     area : 19.9584;
-    cell_leakage_power : 1707;
+    cell_leakage_power : 1450;
     leakage_power () {
-      value : 2202;
+      value : 1516;
       when : "!A";
     }
     leakage_power () {
-      value : 1213;
+      value : 1384;
       when : "A";
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "1.081, 1.12, 1.214, 1.405, 1.8", \
-            "1.103, 1.141, 1.236, 1.427, 1.821", \
-            "1.179, 1.217, 1.312, 1.504, 1.898", \
-            "1.43, 1.468, 1.563, 1.755, 2.149", \
-            "1.59, 1.628, 1.723, 1.915, 2.309" \
+            "1.165, 1.207, 1.31, 1.509, 1.91", \
+            "1.199, 1.242, 1.345, 1.545, 1.944", \
+            "1.301, 1.343, 1.447, 1.647, 2.047", \
+            "1.611, 1.654, 1.757, 1.958, 2.357", \
+            "1.892, 1.935, 2.039, 2.239, 2.639" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08045, 0.1073, 0.1948, 0.4271, 0.9709", \
-            "0.08073, 0.1074, 0.1949, 0.4276, 0.9709", \
-            "0.08072, 0.1074, 0.1951, 0.4276, 0.9712", \
-            "0.08079, 0.1075, 0.1954, 0.4279, 0.9714", \
-            "0.08155, 0.1082, 0.1959, 0.4283, 0.9713" \
+            "0.09383, 0.1226, 0.2125, 0.4438, 0.9825", \
+            "0.09415, 0.1226, 0.2127, 0.4444, 0.9824", \
+            "0.09409, 0.1229, 0.2131, 0.4443, 0.9828", \
+            "0.09418, 0.1228, 0.2132, 0.4443, 0.9829", \
+            "0.09416, 0.1228, 0.213, 0.4444, 0.9829" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "1.217, 1.258, 1.356, 1.538, 1.883", \
-            "1.236, 1.277, 1.376, 1.557, 1.903", \
-            "1.32, 1.362, 1.46, 1.642, 1.987", \
-            "1.708, 1.749, 1.848, 2.03, 2.375", \
-            "2.112, 2.153, 2.252, 2.435, 2.78" \
+            "1.06, 1.105, 1.215, 1.41, 1.768", \
+            "1.093, 1.14, 1.25, 1.445, 1.802", \
+            "1.192, 1.238, 1.348, 1.544, 1.9", \
+            "1.447, 1.493, 1.603, 1.799, 2.156", \
+            "1.643, 1.69, 1.799, 1.996, 2.352" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09541, 0.1212, 0.1976, 0.3817, 0.8039", \
-            "0.09554, 0.1213, 0.1979, 0.3821, 0.8039", \
-            "0.09555, 0.1213, 0.198, 0.3821, 0.8038", \
-            "0.09564, 0.1215, 0.198, 0.3821, 0.8038", \
-            "0.09609, 0.1218, 0.1987, 0.3828, 0.8041" \
+            "0.1127, 0.141, 0.2222, 0.4093, 0.8267", \
+            "0.1128, 0.1411, 0.2226, 0.4095, 0.8268", \
+            "0.1129, 0.1411, 0.2225, 0.4095, 0.8268", \
+            "0.1128, 0.1412, 0.2226, 0.4097, 0.8268", \
+            "0.113, 0.1413, 0.2227, 0.4096, 0.8269" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01406, 0.01372, 0.01373, 0.01382, 0.01325", \
-            "0.01353, 0.01359, 0.0137, 0.01357, 0.01355", \
-            "0.01316, 0.01321, 0.01337, 0.01366, 0.01384", \
-            "0.01309, 0.01311, 0.01326, 0.01337, 0.01351", \
-            "0.0138, 0.01382, 0.01396, 0.01416, 0.0143" \
+            "0.01763, 0.01771, 0.01799, 0.01887, 0.02035", \
+            "0.01724, 0.01733, 0.01767, 0.0181, 0.01826", \
+            "0.01709, 0.01715, 0.01733, 0.01755, 0.01761", \
+            "0.01721, 0.0172, 0.01731, 0.01749, 0.01765", \
+            "0.01771, 0.01769, 0.01779, 0.01798, 0.01814" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02195, 0.02132, 0.02342, 0.02284, 0.02074", \
-            "0.02175, 0.02173, 0.02201, 0.0219, 0.02191", \
-            "0.02145, 0.02143, 0.0216, 0.02207, 0.02228", \
-            "0.02145, 0.02142, 0.02157, 0.02178, 0.02192", \
-            "0.02213, 0.02209, 0.02223, 0.02245, 0.02253" \
+            "0.02095, 0.02103, 0.02098, 0.02145, 0.02548", \
+            "0.02048, 0.02057, 0.02115, 0.02157, 0.02173", \
+            "0.02038, 0.02041, 0.02055, 0.02095, 0.02079", \
+            "0.02052, 0.02043, 0.02052, 0.02075, 0.0209", \
+            "0.02093, 0.02084, 0.02093, 0.02113, 0.02128" \
           );
         }
       }
@@ -143,11 +143,11 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006522;
-      rise_capacitance : 0.006544;
-      rise_capacitance_range (0.006544, 0.006544);
-      fall_capacitance : 0.0065;
-      fall_capacitance_range (0.0065, 0.0065);
+      capacitance : 0.002874;
+      rise_capacitance : 0.002874;
+      rise_capacitance_range (0.002874, 0.002874);
+      fall_capacitance : 0.002874;
+      fall_capacitance_range (0.002874, 0.002874);
     }
   }
 }

@@ -51,13 +51,13 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
   }
   cell (flintmux_dly4_1) {
     area : 19.9584;
-    cell_leakage_power : 372.8;
+    cell_leakage_power : 391.2;
     leakage_power () {
-      value : 446.6;
+      value : 401.9;
       when : "!A";
     }
     leakage_power () {
-      value : 299;
+      value : 380.5;
       when : "A";
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.6559, 0.6788, 0.7366, 0.8563, 1.108", \
-            "0.6779, 0.7009, 0.7587, 0.8789, 1.13", \
-            "0.7494, 0.7724, 0.8303, 0.9508, 1.202", \
-            "0.8958, 0.9189, 0.9769, 1.097, 1.349", \
-            "0.9593, 0.9825, 1.041, 1.161, 1.413" \
+            "0.7268, 0.7521, 0.8145, 0.9388, 1.193", \
+            "0.7591, 0.7845, 0.8471, 0.9717, 1.225", \
+            "0.8475, 0.8729, 0.9356, 1.061, 1.315", \
+            "1.071, 1.096, 1.159, 1.284, 1.539", \
+            "1.267, 1.292, 1.355, 1.48, 1.735" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04728, 0.06392, 0.1198, 0.2712, 0.6245", \
-            "0.04744, 0.06408, 0.1201, 0.2714, 0.6246", \
-            "0.04745, 0.06395, 0.1198, 0.2716, 0.6247", \
-            "0.0477, 0.06437, 0.1202, 0.2717, 0.6248", \
-            "0.04813, 0.06472, 0.1205, 0.2721, 0.6247" \
+            "0.05494, 0.07261, 0.1295, 0.2799, 0.6306", \
+            "0.05508, 0.07277, 0.1298, 0.2802, 0.6309", \
+            "0.05511, 0.07281, 0.13, 0.2805, 0.6308", \
+            "0.0552, 0.07284, 0.1299, 0.2806, 0.631", \
+            "0.05536, 0.07304, 0.13, 0.2805, 0.6308" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.7613, 0.7871, 0.8484, 0.9599, 1.168", \
-            "0.7806, 0.8061, 0.8675, 0.9793, 1.188", \
-            "0.8696, 0.8952, 0.9566, 1.069, 1.277", \
-            "1.216, 1.242, 1.303, 1.416, 1.624", \
-            "1.551, 1.576, 1.638, 1.75, 1.959" \
+            "0.6445, 0.6744, 0.7422, 0.8625, 1.079", \
+            "0.6783, 0.7067, 0.7748, 0.8954, 1.111", \
+            "0.7627, 0.791, 0.8591, 0.9801, 1.197", \
+            "0.9408, 0.9691, 1.037, 1.158, 1.375", \
+            "1.067, 1.095, 1.163, 1.284, 1.501" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05901, 0.07526, 0.1225, 0.2344, 0.488", \
-            "0.05906, 0.07533, 0.1227, 0.2345, 0.4881", \
-            "0.05909, 0.07529, 0.1227, 0.235, 0.4883", \
-            "0.05937, 0.07559, 0.1231, 0.2347, 0.4883", \
-            "0.05963, 0.0759, 0.1234, 0.2353, 0.4883" \
+            "0.0694, 0.08707, 0.1376, 0.2517, 0.5033", \
+            "0.06949, 0.08721, 0.1379, 0.252, 0.5033", \
+            "0.06948, 0.08714, 0.1378, 0.2524, 0.5032", \
+            "0.06956, 0.08723, 0.1379, 0.2522, 0.5033", \
+            "0.06969, 0.08739, 0.1379, 0.2525, 0.5032" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01763, 0.01786, 0.01787, 0.01671, 0.01756", \
-            "0.01714, 0.01717, 0.01756, 0.01769, 0.01562", \
-            "0.01664, 0.01664, 0.01681, 0.01695, 0.01754", \
-            "0.01727, 0.01726, 0.01743, 0.01769, 0.01788", \
-            "0.01919, 0.01918, 0.01933, 0.01959, 0.01976" \
+            "0.02191, 0.02264, 0.02257, 0.02142, 0.0236", \
+            "0.02203, 0.02211, 0.02235, 0.02251, 0.02265", \
+            "0.02194, 0.02195, 0.02212, 0.02236, 0.02256", \
+            "0.02278, 0.0227, 0.02279, 0.023, 0.02316", \
+            "0.02447, 0.02441, 0.0245, 0.02474, 0.02494" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0277, 0.02928, 0.02796, 0.0278, 0.02513", \
-            "0.02771, 0.02775, 0.02795, 0.02907, 0.02416", \
-            "0.02742, 0.0273, 0.02746, 0.02807, 0.02648", \
-            "0.02813, 0.02802, 0.02813, 0.02846, 0.02848", \
-            "0.02999, 0.02987, 0.03001, 0.03027, 0.03043" \
+            "0.02585, 0.0267, 0.02725, 0.02418, 0.03058", \
+            "0.02629, 0.02628, 0.02663, 0.0278, 0.02407", \
+            "0.02626, 0.02612, 0.02639, 0.02737, 0.02566", \
+            "0.02707, 0.02681, 0.02688, 0.02709, 0.02721", \
+            "0.0287, 0.02846, 0.02851, 0.02877, 0.02893" \
           );
         }
       }
@@ -143,11 +143,11 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006939;
-      rise_capacitance : 0.006941;
-      rise_capacitance_range (0.006941, 0.006941);
-      fall_capacitance : 0.006936;
-      fall_capacitance_range (0.006936, 0.006936);
+      capacitance : 0.002967;
+      rise_capacitance : 0.002967;
+      rise_capacitance_range (0.002967, 0.002967);
+      fall_capacitance : 0.002967;
+      fall_capacitance_range (0.002967, 0.002967);
     }
   }
 }

@@ -4,7 +4,7 @@
 //*****************************************************************
 //   library          : flintmux (IHP SG13G2)
 //   module name      : flintmux_dly8_1
-//   cell_description : Delay cell, 8 inverters (long-channel inner stages), drive 1
+//   cell_description : Delay cell, 8 inverters (short input stage, long-channel inner stages), drive 1
 //*****************************************************************
 
 module flintmux_dly8_1 (X, A);

@@ -51,13 +51,13 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
   }
   cell (flintmux_dly8_1) {
     area : 32.6592;
-    cell_leakage_power : 1480;
+    cell_leakage_power : 1464;
     leakage_power () {
-      value : 1562;
+      value : 1510;
       when : "!A";
     }
     leakage_power () {
-      value : 1398;
+      value : 1418;
       when : "A";
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.6915, 0.7042, 0.7375, 0.8111, 0.9698", \
-            "0.7132, 0.726, 0.7595, 0.8337, 0.9949", \
-            "0.7568, 0.7696, 0.8031, 0.8775, 1.039", \
-            "0.7969, 0.8097, 0.8432, 0.9175, 1.078", \
-            "0.7782, 0.791, 0.8245, 0.8987, 1.059" \
+            "0.663, 0.6757, 0.709, 0.7825, 0.9411", \
+            "0.6924, 0.7052, 0.7387, 0.813, 0.9734", \
+            "0.7551, 0.7679, 0.8014, 0.8758, 1.037", \
+            "0.8934, 0.9061, 0.9397, 1.014, 1.175", \
+            "1.017, 1.03, 1.064, 1.138, 1.298" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0248, 0.0347, 0.06986, 0.1682, 0.3965", \
-            "0.02481, 0.03481, 0.06999, 0.1685, 0.397", \
-            "0.02483, 0.03479, 0.07013, 0.1684, 0.397", \
-            "0.02481, 0.03478, 0.07006, 0.1685, 0.3967", \
-            "0.02484, 0.03479, 0.07005, 0.1685, 0.3967" \
+            "0.0248, 0.03471, 0.06983, 0.1682, 0.3965", \
+            "0.02483, 0.03481, 0.07003, 0.1684, 0.3968", \
+            "0.02481, 0.03478, 0.07002, 0.1684, 0.397", \
+            "0.02483, 0.03479, 0.07013, 0.1685, 0.3968", \
+            "0.02485, 0.03474, 0.07014, 0.1685, 0.3966" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.7375, 0.7517, 0.7871, 0.8554, 0.991", \
-            "0.7626, 0.7768, 0.8124, 0.8813, 1.018", \
-            "0.85, 0.8642, 0.8998, 0.9688, 1.107", \
-            "1.082, 1.096, 1.132, 1.201, 1.339", \
-            "1.32, 1.335, 1.37, 1.439, 1.576" \
+            "0.6527, 0.6669, 0.7023, 0.7705, 0.9059", \
+            "0.6812, 0.6954, 0.731, 0.7999, 0.9369", \
+            "0.7319, 0.7462, 0.7818, 0.8508, 0.9891", \
+            "0.8144, 0.8287, 0.8643, 0.9332, 1.071", \
+            "0.8593, 0.8736, 0.9092, 0.9781, 1.116" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0305, 0.04032, 0.07061, 0.1467, 0.3239", \
-            "0.0305, 0.04036, 0.07081, 0.1472, 0.3243", \
-            "0.0305, 0.04038, 0.07075, 0.1468, 0.3242", \
-            "0.0305, 0.04036, 0.07077, 0.1469, 0.3239", \
-            "0.0305, 0.04037, 0.07083, 0.1468, 0.3244" \
+            "0.03049, 0.04033, 0.07063, 0.1468, 0.3239", \
+            "0.03052, 0.04039, 0.07082, 0.147, 0.3239", \
+            "0.03052, 0.04037, 0.0707, 0.1468, 0.3243", \
+            "0.03052, 0.04036, 0.0708, 0.1469, 0.3241", \
+            "0.03051, 0.04037, 0.07073, 0.1471, 0.3244" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05038, 0.04994, 0.05051, 0.05059, 0.05529", \
-            "0.0497, 0.04967, 0.04998, 0.05159, 0.05055", \
-            "0.04998, 0.04997, 0.05075, 0.05046, 0.05201", \
-            "0.05472, 0.05471, 0.05495, 0.05532, 0.05553", \
-            "0.06201, 0.06199, 0.06222, 0.06256, 0.0627" \
+            "0.0522, 0.05264, 0.05232, 0.05199, 0.05159", \
+            "0.05184, 0.05187, 0.05203, 0.05278, 0.05236", \
+            "0.05232, 0.05232, 0.05253, 0.0523, 0.05482", \
+            "0.0569, 0.05688, 0.05712, 0.05746, 0.05767", \
+            "0.06409, 0.06407, 0.06431, 0.06467, 0.06491" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06069, 0.0605, 0.06074, 0.06003, 0.06852", \
-            "0.06, 0.05988, 0.06031, 0.05759, 0.06291", \
-            "0.06043, 0.06027, 0.06015, 0.0595, 0.0643", \
-            "0.06507, 0.06488, 0.06501, 0.06522, 0.06634", \
-            "0.07226, 0.07208, 0.07229, 0.07262, 0.07285" \
+            "0.0579, 0.05786, 0.05745, 0.05684, 0.05557", \
+            "0.05732, 0.05721, 0.05728, 0.05819, 0.0648", \
+            "0.05764, 0.05746, 0.05709, 0.05717, 0.06118", \
+            "0.06215, 0.06196, 0.06218, 0.06248, 0.06284", \
+            "0.06935, 0.06917, 0.06939, 0.06971, 0.07003" \
           );
         }
       }
@@ -143,11 +143,11 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005758;
-      rise_capacitance : 0.005757;
-      rise_capacitance_range (0.005757, 0.005757);
-      fall_capacitance : 0.005759;
-      fall_capacitance_range (0.005759, 0.005759);
+      capacitance : 0.00307;
+      rise_capacitance : 0.003069;
+      rise_capacitance_range (0.003069, 0.003069);
+      fall_capacitance : 0.00307;
+      fall_capacitance_range (0.00307, 0.00307);
     }
   }
 }

@@ -51,13 +51,13 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
   }
   cell (flintmux_dly8_1) {
     area : 32.6592;
-    cell_leakage_power : 2999;
+    cell_leakage_power : 2768;
     leakage_power () {
-      value : 3390;
+      value : 2834;
       when : "!A";
     }
     leakage_power () {
-      value : 2609;
+      value : 2702;
       when : "A";
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "1.683, 1.715, 1.798, 1.98, 2.371", \
-            "1.707, 1.739, 1.823, 2.004, 2.394", \
-            "1.787, 1.82, 1.903, 2.086, 2.476", \
-            "1.985, 2.017, 2.101, 2.283, 2.673", \
-            "2.102, 2.135, 2.218, 2.401, 2.791" \
+            "1.598, 1.63, 1.713, 1.894, 2.285", \
+            "1.631, 1.664, 1.747, 1.929, 2.319", \
+            "1.733, 1.766, 1.849, 2.031, 2.421", \
+            "2.011, 2.044, 2.127, 2.31, 2.7", \
+            "2.256, 2.288, 2.372, 2.554, 2.944" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06279, 0.08708, 0.1725, 0.409, 0.9598", \
-            "0.06305, 0.08718, 0.1729, 0.4095, 0.9598", \
-            "0.06303, 0.08734, 0.173, 0.4096, 0.9597", \
-            "0.06303, 0.08719, 0.1729, 0.4094, 0.9598", \
-            "0.06305, 0.08724, 0.1729, 0.4096, 0.9597" \
+            "0.06281, 0.08715, 0.1724, 0.409, 0.9598", \
+            "0.06302, 0.08724, 0.1729, 0.4094, 0.9598", \
+            "0.06299, 0.08737, 0.1729, 0.4095, 0.9597", \
+            "0.06306, 0.08721, 0.1729, 0.4092, 0.9598", \
+            "0.06302, 0.08732, 0.1729, 0.4095, 0.9597" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "1.767, 1.8, 1.884, 2.048, 2.384", \
-            "1.79, 1.824, 1.908, 2.073, 2.408", \
-            "1.884, 1.918, 2.002, 2.167, 2.502", \
-            "2.224, 2.258, 2.342, 2.508, 2.843", \
-            "2.536, 2.57, 2.654, 2.819, 3.154" \
+            "1.579, 1.613, 1.696, 1.86, 2.196", \
+            "1.613, 1.647, 1.73, 1.895, 2.23", \
+            "1.707, 1.741, 1.825, 1.99, 2.325", \
+            "1.92, 1.954, 2.038, 2.203, 2.538", \
+            "2.073, 2.107, 2.191, 2.357, 2.692" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07138, 0.09381, 0.1649, 0.3489, 0.781", \
-            "0.07149, 0.09388, 0.1652, 0.3491, 0.7809", \
-            "0.07148, 0.09396, 0.1649, 0.3493, 0.781", \
-            "0.07151, 0.09391, 0.1653, 0.3493, 0.781", \
-            "0.07151, 0.09391, 0.1653, 0.3492, 0.7809" \
+            "0.07138, 0.09379, 0.1649, 0.349, 0.781", \
+            "0.0715, 0.094, 0.1653, 0.3493, 0.781", \
+            "0.07148, 0.09391, 0.1652, 0.3493, 0.7809", \
+            "0.07151, 0.09389, 0.1651, 0.3491, 0.7809", \
+            "0.07151, 0.09393, 0.1653, 0.3494, 0.781" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03145, 0.03115, 0.03154, 0.03277, 0.03069", \
-            "0.03107, 0.03113, 0.03135, 0.03214, 0.0325", \
-            "0.03072, 0.03079, 0.03095, 0.03102, 0.03105", \
-            "0.03103, 0.03109, 0.03131, 0.03145, 0.03136", \
-            "0.03209, 0.03214, 0.03236, 0.0326, 0.0327" \
+            "0.03256, 0.03264, 0.03281, 0.03306, 0.03102", \
+            "0.03232, 0.03244, 0.0326, 0.0328, 0.03294", \
+            "0.03208, 0.03216, 0.03231, 0.03233, 0.03275", \
+            "0.03221, 0.03228, 0.03244, 0.03265, 0.03239", \
+            "0.0328, 0.03287, 0.03305, 0.03328, 0.03336" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03755, 0.01864, 0.03792, 0.03843, 0.03734", \
-            "0.03732, 0.03733, 0.03765, 0.03866, 0.03912", \
-            "0.03705, 0.03712, 0.03732, 0.03739, 0.03734", \
-            "0.0373, 0.03737, 0.03759, 0.03789, 0.03802", \
-            "0.03831, 0.03832, 0.0386, 0.03896, 0.03903" \
+            "0.03583, 0.03598, 0.03606, 0.03723, 0.03221", \
+            "0.03564, 0.03564, 0.03563, 0.0363, 0.03695", \
+            "0.03538, 0.03546, 0.03564, 0.0358, 0.03583", \
+            "0.03542, 0.03548, 0.03569, 0.036, 0.03599", \
+            "0.03597, 0.03601, 0.03625, 0.03662, 0.03668" \
           );
         }
       }
@@ -143,11 +143,11 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005168;
-      rise_capacitance : 0.005168;
-      rise_capacitance_range (0.005168, 0.005168);
-      fall_capacitance : 0.005168;
-      fall_capacitance_range (0.005168, 0.005168);
+      capacitance : 0.002877;
+      rise_capacitance : 0.002877;
+      rise_capacitance_range (0.002877, 0.002877);
+      fall_capacitance : 0.002877;
+      fall_capacitance_range (0.002877, 0.002877);
     }
   }
 }

@@ -51,13 +51,13 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
   }
   cell (flintmux_dly8_1) {
     area : 32.6592;
-    cell_leakage_power : 621.9;
+    cell_leakage_power : 603.7;
     leakage_power () {
-      value : 679.7;
+      value : 614.3;
       when : "!A";
     }
     leakage_power () {
-      value : 564;
+      value : 593;
       when : "A";
     }
     pin (X) {
@@ -73,44 +73,44 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "1.033, 1.053, 1.104, 1.219, 1.468", \
-            "1.057, 1.077, 1.128, 1.244, 1.494", \
-            "1.124, 1.143, 1.195, 1.311, 1.561", \
-            "1.228, 1.247, 1.299, 1.415, 1.665", \
-            "1.265, 1.285, 1.337, 1.453, 1.703" \
+            "0.9878, 1.007, 1.059, 1.174, 1.422", \
+            "1.02, 1.04, 1.092, 1.207, 1.457", \
+            "1.105, 1.125, 1.176, 1.292, 1.543", \
+            "1.299, 1.319, 1.371, 1.487, 1.737", \
+            "1.468, 1.487, 1.539, 1.655, 1.905" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03754, 0.05277, 0.1078, 0.2617, 0.6186", \
-            "0.03766, 0.05294, 0.1081, 0.2618, 0.6188", \
-            "0.0376, 0.05293, 0.1081, 0.2618, 0.6187", \
-            "0.03758, 0.05292, 0.1081, 0.2621, 0.6188", \
-            "0.03759, 0.05289, 0.1081, 0.2621, 0.6188" \
+            "0.03753, 0.05276, 0.1078, 0.2617, 0.6186", \
+            "0.03763, 0.05282, 0.1081, 0.262, 0.6187", \
+            "0.03755, 0.05294, 0.1081, 0.2618, 0.6188", \
+            "0.03758, 0.05287, 0.1081, 0.2619, 0.6186", \
+            "0.03758, 0.05277, 0.1081, 0.262, 0.6187" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "1.098, 1.12, 1.171, 1.272, 1.473", \
-            "1.123, 1.144, 1.196, 1.298, 1.499", \
-            "1.218, 1.24, 1.292, 1.393, 1.596", \
-            "1.5, 1.521, 1.573, 1.675, 1.877", \
-            "1.768, 1.789, 1.841, 1.943, 2.145" \
+            "0.9762, 0.9975, 1.049, 1.15, 1.351", \
+            "1.008, 1.03, 1.082, 1.183, 1.385", \
+            "1.083, 1.105, 1.157, 1.258, 1.461", \
+            "1.223, 1.245, 1.297, 1.398, 1.601", \
+            "1.315, 1.336, 1.388, 1.49, 1.692" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04455, 0.05864, 0.1023, 0.2133, 0.4726", \
-            "0.04459, 0.05874, 0.1026, 0.2135, 0.4728", \
-            "0.0446, 0.05865, 0.1023, 0.2135, 0.4726", \
-            "0.04459, 0.05873, 0.1025, 0.2135, 0.4729", \
-            "0.04462, 0.05874, 0.1024, 0.2134, 0.4727" \
+            "0.04455, 0.05864, 0.1022, 0.2133, 0.4727", \
+            "0.04462, 0.0587, 0.1026, 0.2138, 0.4729", \
+            "0.04457, 0.05868, 0.1026, 0.2137, 0.4729", \
+            "0.04461, 0.05866, 0.1025, 0.2135, 0.4728", \
+            "0.04457, 0.05875, 0.1025, 0.2138, 0.4727" \
           );
         }
       }
@@ -120,22 +120,22 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0382, 0.04039, 0.04012, 0.04066, 0.04441", \
-            "0.03935, 0.03948, 0.03965, 0.03986, 0.03994", \
-            "0.03902, 0.0391, 0.03943, 0.04023, 0.04256", \
-            "0.04032, 0.0404, 0.04069, 0.0403, 0.04313", \
-            "0.04285, 0.04292, 0.04317, 0.04348, 0.04357" \
+            "0.04052, 0.04136, 0.04159, 0.04303, 0.0383", \
+            "0.04097, 0.04108, 0.04136, 0.04238, 0.03874", \
+            "0.04078, 0.04086, 0.04146, 0.0419, 0.04244", \
+            "0.04175, 0.04181, 0.04209, 0.04242, 0.04203", \
+            "0.04367, 0.04374, 0.04399, 0.04428, 0.04446" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03897, 0.04727, 0.04807, 0.04911, 0.05533", \
-            "0.04734, 0.04738, 0.04756, 0.04696, 0.04577", \
-            "0.04711, 0.04715, 0.04754, 0.04838, 0.04894", \
-            "0.04835, 0.04839, 0.04852, 0.04868, 0.04702", \
-            "0.05078, 0.05082, 0.05109, 0.05138, 0.05155" \
+            "0.04364, 0.04596, 0.04591, 0.04882, 0.03738", \
+            "0.04518, 0.04525, 0.04474, 0.04552, 0.03085", \
+            "0.04495, 0.04498, 0.04532, 0.04551, 0.04139", \
+            "0.04584, 0.04588, 0.04612, 0.04627, 0.04678", \
+            "0.04775, 0.04778, 0.04806, 0.04835, 0.04847" \
           );
         }
       }
@@ -143,11 +143,11 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005427;
-      rise_capacitance : 0.005427;
-      rise_capacitance_range (0.005427, 0.005427);
-      fall_capacitance : 0.005428;
-      fall_capacitance_range (0.005428, 0.005428);
+      capacitance : 0.00297;
+      rise_capacitance : 0.00297;
+      rise_capacitance_range (0.00297, 0.00297);
+      fall_capacitance : 0.00297;
+      fall_capacitance_range (0.00297, 0.00297);
     }
   }
 }

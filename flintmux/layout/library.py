@@ -103,10 +103,14 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],
     # --- fixed delay chains (issue 16): long-channel inner stages, kit x1 output inverter;
-    # sizes from bench/delay_sizing.py (reports/delay_sizing.md) ---
-    *[CellSpec(f"flintmux_dly{n}_1", dly, dict(stages=[inner] * (n - 1) + [DLY_OUT]), ("A",), ("X",),
-               function={"X": "A"}, kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"))
-      for n, inner in ((2, (0.30, 0.75, 1.0)), (4, (0.30, 0.60, 0.6)), (8, (0.30, 0.60, 0.40)))],
+    # sizes from bench/delay_sizing.py (reports/delay_sizing.md). dly4/dly8 open with a short
+    # stage (input capacitance near the kit's); dly2's one long stage must be its first ---
+    *[CellSpec(f"flintmux_dly{len(st)}_1", dly, dict(stages=st), ("A",), ("X",),
+               function={"X": "A"},
+               kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"))
+      for st in ([(0.30, 0.75, 1.0), DLY_OUT],
+                 [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.75)] * 2 + [DLY_OUT],
+                 [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.4)] * 6 + [DLY_OUT])],
 ]}
 
 

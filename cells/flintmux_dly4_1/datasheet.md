@@ -1,6 +1,6 @@
 # flintmux_dly4_1
 
-Delay cell, 4 inverters (long-channel inner stages), drive 1.
+Delay cell, 4 inverters (short input stage, long-channel inner stages), drive 1.
 
 ## Function
 
@@ -13,7 +13,7 @@ Delay cell, 4 inverters (long-channel inner stages), drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 6.94 / 6.52 |
+| A | input | 2.97 / 2.87 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -32,11 +32,11 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 707.0 / 815.2 | 82.6 / 91.1 | 1159.9 / 1298.4 |
+| A -> X | combinational | 786.0 / 710.0 | 91.7 / 104.0 | 1255.4 / 1155.8 |
 
 ## Power
 
-- Leakage (mean over input states): 372.8 pW typ, 1707.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 391.2 pW typ, 1450.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -44,6 +44,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dly4_1 | 19.96 | A -> X | 707.0 / 815.2 | 6.94 |
+| flintmux_dly4_1 | 19.96 | A -> X | 786.0 / 710.0 | 2.97 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
+| sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |
