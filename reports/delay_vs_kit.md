@@ -73,3 +73,62 @@ Mean of cell_rise and cell_fall A->X at 50 ps slew, 10 fF (bilinear, as STA); C(
 | slow | sg13g2_dlygate4sd3_1 | 16.33 | 622 | 38.1 | 1.42 | 1811 |
 
 <!-- analysis: hand-written below this line, kept when the tables are regenerated -->
+
+## Analysis
+
+**The delay element (thesis section 4.7, /work/shared/refs/000_c78f282063c54f3d.txt, quoted):**
+
+> The delay elements are usually implemented as a series of inverters, the number of which must be even in order to maintain the signal polarity. The transistor sizing and the number of the inverters in the delay element determine the amount of delay it produces.
+
+> High threshold voltage transistors will be slower than low threshold voltage transistors of the same size.
+
+sg13g2 offers one threshold flavour for 1.2 V logic (sg13_lv; the sg13_hv devices are the
+3.3 V thick-oxide ones), so our "device choice" is the channel length instead of the
+threshold: a self-loaded inverter's delay grows about as L^1.3..L^2 (less current, more gate
+charge) while its area grows as L and its switched charge as W x L. bench/delay_sizing.py
+swept inner L 0.4-1.5 um, inner wn/wp 0.30/0.45-0.75 um, 2/4/8 stages and a short or long
+input stage at schematic level (reports/delay_sizing.md); the kit's own dlygates do the same
+thing in one step (sd3_1: two inner stages at L 0.5 um).
+
+**Chosen sizes** (hand CDL = cells/<cell>/<cell>.cdl; output inverter 0.74/1.12 um at L 0.13 um
+in all three, the kit dlygates' x1 output):
+
+| cell | input stage | inner stages | why |
+|---|---|---|---|
+| flintmux_dly2_1 | 0.30/0.75 um, L 1.0 um | (none) | its one long stage must be the first: a long output stage would lose the x1 drive |
+| flintmux_dly4_1 | 0.30/0.60 um, L 0.13 um | 2 x 0.30/0.60 um, L 0.75 um | short input stage: C(A) 2.97 fF instead of ~7 fF |
+| flintmux_dly8_1 | 0.30/0.60 um, L 0.13 um | 6 x 0.30/0.60 um, L 0.40 um | L set by the functional check: the extracted slow delay must settle inside its 2 ns vector slot |
+
+wp = 2 x wn balances rise and fall within ~10 % on the 4/8 chains (the thesis's 2:1 rule holds
+for these long devices too); dly2's single long stage needs 2.5 x (0.75 um) and is still 40 %
+slower falling than rising.
+
+**Against the kit, extracted vs extracted** (tables above): every chain beats every kit
+dlygate on delay per area and delay per energy at typ, slow and fast:
+
+- typ: 31.7-37.7 ps/um2 against the kit's best 27.8 (sd3_1 ext); 24-40 ps/fJ against 18;
+- slow: 51.0-60.7 ps/um2 against 43.9; 49-81 ps/fJ against 37;
+- fast: 21.3-25.5 ps/um2 against 19.1; 13-22 ps/fJ against 10.
+- Liberty as STA sees it (ours post-layout against the kit's pre-layout Liberty): 31.6-37.5
+  ps/um2 typ against 24.5, 50.9-60.4 slow against 38.1.
+
+**Costs, stated:**
+- Input capacitance: dly2_1 11.75 fF (its input stage is the long one), dly4_1/dly8_1 2.97 fF,
+  against 1.5 fF for every kit dlygate (Liberty). dly2_1's is in reports/unmet.toml.
+- Leakage grows with the device count: dly8_1 606 pW typ / 2768 pW slow against sd3_1's 388 / 1802
+  (bench DC figure); dly2_1 is below sd3_1 (259 / 836 pW), dly4_1 about equal (394 / 1450 pW).
+- Output transitions are slower than the kit's (dly4_1 92/106 ps typ against 67/67 for sd3_1
+  ext): the last inner stage is slow and the x1 output inverter sees a slow input.
+- The ladder is 366 / 752 / 1035 ps typ: dly8_1 is held to ~1 ns (1666 ps slow, extracted) by
+  the functional check's 2 ns slot (flintmux/verify/funcsim.py SLOT_S); a longer 8-chain
+  (L 0.47, measured with a long input stage: 1.32 ns typ, 2.14 ns slow extracted) beats the kit by more per area but fails that
+  check.
+
+**Schematic vs extracted:** extracted is 17 % (dly2) to 40 % (dly8) slower than the CDL at typ.
+The stages are small (0.3/0.6 um, ~3 fF of gate per stage), so the Metal1/Metal2 wiring of each
+inner net (~0.7-0.8 fF to the rails and 0.2-0.7 fF of coupling to the next stage's output,
+Miller-doubled) is a large fraction of each stage's load. Measured while drawing: pin-width
+input bars over the full row height beside the output bars gave 1.1-1.6 fF of input-output
+coupling per stage and ~1.5 ns for that L 0.47 8-chain at typ; short inner input bars, minimum-width
+output columns and Metal2 tracks away from the gate contacts brought the coupling to ~0.7 fF.
+The kit's dlygates lose 17 % the same way (sd3_1 389 -> 455 ps).
