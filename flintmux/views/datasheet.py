@@ -7,7 +7,8 @@ kit's Liberty at the same slew and load, and a layout picture rendered by KLayou
 from the cell's GDS. Nothing here is typed by hand, so a datasheet can never
 disagree with the views it describes.
 
-    python -m flintmux.views.datasheet [CELL ...]            # writes cells/<name>/datasheet.md
+    python -m flintmux.views.datasheet [CELL ...]            # writes build/views/cells/<name>/datasheet.md
+    python -m flintmux.views.datasheet --commit [CELL ...]   # writes the committed cells/<name>/datasheet.md
     python -m flintmux.views.datasheet --pictures [CELL ...] # writes build/datasheets/<name>.png
 
 The pictures are built (by `make`), not committed: the page links to
@@ -299,8 +300,11 @@ def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:
     return out
 
 
-def write(spec: CellSpec) -> Path:
-    path = spec.folder / "datasheet.md"
+def write(spec: CellSpec, commit: bool = False) -> Path:
+    """Render into build/views/cells/<name>/datasheet.md, or (commit) the committed cells/<name>/."""
+    from flintmux.layout.build import VIEWS
+    path = spec.folder / "datasheet.md" if commit else VIEWS / "cells" / spec.name / "datasheet.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(spec))
     return path
 
@@ -308,13 +312,15 @@ def write(spec: CellSpec) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flintmux.views.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--commit", action="store_true",
+                    help="write the committed cells/<name>/datasheet.md (default: build/views/)")
     ap.add_argument("--pictures", action="store_true",
                     help="render the layout pictures into build/datasheets/ (make does this)")
     a = ap.parse_args(argv)
     try:
         for spec in select(a.cells):
-            p = render_picture(spec) if a.pictures else write(spec)
-            print(f"[sheet] {spec.name:24s} {p.relative_to(ROOT)}")
+            p = render_picture(spec) if a.pictures else write(spec, commit=a.commit)
+            print(f"[sheet] {spec.name:24s} {p}")
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

@@ -106,7 +106,7 @@ slower falling than rising.
 **Against the kit, extracted vs extracted** (tables above): every chain beats every kit
 dlygate on delay per area and delay per energy at typ, slow and fast:
 
-- typ: 31.7-37.7 ps/um2 against the kit's best 27.8 (sd3_1 ext); 24-40 ps/fJ against 18;
+- typ: 31.7-37.7 ps/um2 against the kit's best 27.9 (sd3_1 ext); 24-40 ps/fJ against 18;
 - slow: 51.0-60.7 ps/um2 against 43.9; 49-81 ps/fJ against 37;
 - fast: 21.3-25.5 ps/um2 against 19.1; 13-22 ps/fJ against 10.
 - Liberty as STA sees it (ours post-layout against the kit's pre-layout Liberty): 31.6-37.5
@@ -114,7 +114,7 @@ dlygate on delay per area and delay per energy at typ, slow and fast:
 
 **Costs, stated:**
 - Input capacitance: dly2_1 11.75 fF (its input stage is the long one), dly4_1/dly8_1 2.97 fF,
-  against 1.5 fF for every kit dlygate (Liberty). dly2_1's is in reports/unmet.toml.
+  against 1.5 fF for every kit dlygate (Liberty): all three are rows of reports/unmet.toml.
 - Leakage grows with the device count: dly8_1 606 pW typ / 2768 pW slow against sd3_1's 388 / 1802
   (bench DC figure); dly2_1 is below sd3_1 (259 / 836 pW), dly4_1 about equal (394 / 1450 pW).
 - Output transitions are slower than the kit's (dly4_1 92/106 ps typ against 67/67 for sd3_1
