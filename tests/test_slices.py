@@ -248,3 +248,17 @@ def test_decap_short_is_caught_by_lvs(sgds, tmp_path):
     bad = _short_vdd_to_vss(sgds[DECAP], DECAP, tmp_path / f"{DECAP}.gds")
     res = slice_lvs(SLICES[DECAP], bad, OUT / "lvs_damage" / DECAP)
     assert not res.ok, res.message
+
+
+def test_tie_contact_removed_is_caught_by_lvs(sgds, tmp_path):
+    """The only contact of MN1's gate (net2) removed: the kit LVS no longer matches."""
+    from flintmux.layout.generators.slices import tie_place
+    from flintmux.layout.slicecell import SliceCell
+    from flintmux.verify.damage import remove_via
+    s = SliceCell("probe")
+    s.frame()
+    x, y = tie_place(s)["MN1"]["g"]
+    bad = tmp_path / f"{TIE}.gds"
+    remove_via(sgds[TIE], TIE, bad, x, y, layer="Cont")
+    res = slice_lvs(SLICES[TIE], bad, OUT / "lvs_damage" / "tie_cont")
+    assert not res.ok, res.message
