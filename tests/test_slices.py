@@ -262,3 +262,52 @@ def test_tie_contact_removed_is_caught_by_lvs(sgds, tmp_path):
     remove_via(sgds[TIE], TIE, bad, x, y, layer="Cont")
     res = slice_lvs(SLICES[TIE], bad, OUT / "lvs_damage" / "tie_cont")
     assert not res.ok, res.message
+
+
+# ----------------------------------------------------------------- swing reference: DC test
+REF = "flintmux_swingrefslice_1"
+
+
+@pytest.fixture(scope="module")
+def ref_fresh():
+    return {c: SB.swingref_dc(SLICES[REF], c, OUT / "bench") for c in CORNERS}
+
+
+def ref_problems(fresh: dict[str, dict]) -> list[str]:
+    bad = []
+    for c, v in fresh.items():
+        if abs(v["ratio"] - SB.REF_RATIO) > SB.REF_RATIO_TOL:
+            bad.append(f"{c}: VBIAS/VDD {v['ratio']:.3f}, goal {SB.REF_RATIO} +- {SB.REF_RATIO_TOL}")
+        for k in ("dv_out_mV", "dv_in_mV"):
+            if abs(v[k]) > SB.REF_REG_MV:
+                bad.append(f"{c}: {k} {v[k]:.1f} mV, goal <= {SB.REF_REG_MV} mV")
+    return bad
+
+
+def test_swingref_dc(ref_fresh):
+    bad = ref_problems(ref_fresh)
+    assert not bad, f"{REF}: {bad}"
+
+
+def test_swingref_figures_match_datasheet(ref_fresh):
+    keys = SB.BENCHES["swingref"]["keys"]
+    fresh = {c: [v[k] for k in keys] for c, v in ref_fresh.items()}
+    bad = SB.compare_to_datasheet(fresh, SB.datasheet_figures(SLICES[REF].folder / "datasheet.md"))
+    assert not bad, f"{REF} datasheet vs a fresh measurement: {bad}"
+
+
+def test_swingref_dc_can_fail(monkeypatch):
+    """The PMOS diode narrowed to the NMOS width in the extracted netlist: VBIAS falls out of its band."""
+    real = SB.extracted
+
+    def narrowed(spec, workdir):
+        net, ports = real(spec, workdir)
+        text = net.read_text()
+        new = re.sub(r"(sg13_lv_pmos .*?)w=4\.2u", r"\1w=0.6u", text, count=1)
+        assert new != text, "damage found no 4.2 um PMOS in the extracted netlist"
+        bad = net.with_name("narrowed.spice")
+        bad.write_text(new)
+        return bad, ports
+    monkeypatch.setattr(SB, "extracted", narrowed)
+    v = SB.swingref_dc(SLICES[REF], "typ_1p20V_25C", OUT / "bench_damage")
+    assert ref_problems({"typ_1p20V_25C": v}), v

@@ -5,7 +5,7 @@
 The kit pad (the template's [slice] io_reference_macro, sg13g2_IOPadOut16mA) is placed
 from the kit's sg13g2_io GDS as it is, at the origin; the column of slices stands beside
 it, one spacing (``GAP_RULE`` beyond the pad's own overhang) to its right, from y = 0 upward, in the order ``ORDER``:
-tap, fill, decap, tie, tap. Every second slice is X-mirrored, so each boundary carries one
+tap, fill, decap, tie, swing reference, tap. Every second slice is X-mirrored, so each boundary carries one
 strap shared by the two slices meeting there, the VSS/VDD spines and the VBIAS spine run
 through the whole column, and the fill slice (no ties) sits between tap-carrying slices.
 
@@ -29,7 +29,7 @@ from flintmux.layout.tech import RULES, kit_file, snap
 from flintmux.layout.template import Slice, load as load_template, slice_canvas
 
 ORDER = ("flintmux_tapslice_1", "flintmux_fillslice_1", "flintmux_decapslice_1",
-         "flintmux_tieslice_1", "flintmux_tapslice_1")
+         "flintmux_tieslice_1", "flintmux_swingrefslice_1", "flintmux_tapslice_1")
 TOP = "flintmux_padstack"
 COLUMN = "flintmux_padstack_column"
 # column to pad: the slices' NWell (VDD) and the pad's NWell are different nets, so the kit's

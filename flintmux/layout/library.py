@@ -16,7 +16,7 @@ from flintmux.layout.generators.tristate import tristate
 from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.generators.dly import dly
-from flintmux.layout.generators.slices import decap_slice, fill_slice, tap_slice, tie_slice
+from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -125,6 +125,8 @@ SLICES: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("flintmux_fillslice_1", fill_slice, kind="slice", analog=("VBIAS",), why=SLICE_GENERATOR_WHY),
     CellSpec("flintmux_decapslice_1", decap_slice, kind="slice", analog=("VBIAS",),
              kit_peer=("sg13g2_decap_8",), why=SLICE_GENERATOR_WHY),
+    CellSpec("flintmux_swingrefslice_1", swingref_slice, kind="slice", analog=("VBIAS",),
+             why=SLICE_GENERATOR_WHY),
     CellSpec("flintmux_tieslice_1", tie_slice, outputs=("TIE_HI", "TIE_LO"), kind="slice", analog=("VBIAS",),
              function={"TIE_HI": "1", "TIE_LO": "0"}, kit_peer=("sg13g2_tiehi", "sg13g2_tielo"),
              why=SLICE_GENERATOR_WHY),

@@ -64,6 +64,9 @@ class Slice:
     tap_policy: str                 # slices.SliceCell.frame draws "tie-ring" and refuses any other
     decap_length: float
     tie_width: float
+    ref_length: float
+    ref_nwidth: float
+    ref_pwidth: float
     io_lef: Path
     io_reference_macro: str
 
@@ -91,4 +94,6 @@ def slice_canvas(path: Path = TEMPLATE, io_lef: Path | None = None) -> Slice:
                  bias_width=float(s["bias_width"]), bias_offset=float(s["bias_offset"]),
                  pin_layer=s["pin_layer"], tap_policy=s["tap_policy"],
                  decap_length=float(s["decap_length"]), tie_width=float(s["tie_width"]),
+                 ref_length=float(s["ref_length"]), ref_nwidth=float(s["ref_nwidth"]),
+                 ref_pwidth=float(s["ref_pwidth"]),
                  io_lef=lef, io_reference_macro=s["io_reference_macro"])

@@ -103,14 +103,39 @@ def decap_figures(spec, corner: str, workdir: Path = WORK) -> dict[str, float]:
     return {"vdd": vdd, "cap_pF": v["cap"] * 1e12, "leak_nA": v["ileak"] * 1e9}
 
 
+REF_STEP = 1e-6        # A: the swing reference's load steps, drawn from and pushed into VBIAS
+
+
+def swingref_dc(spec, corner: str, workdir: Path = WORK) -> dict[str, float]:
+    """VBIAS unloaded, and its change with REF_STEP drawn out of (+) and pushed into (-) it."""
+    net, ports = extracted(spec, workdir)
+    vdd = CORNERS[corner]["vdd"]
+    nodes = {"VDD": "vdd", "VSS": "0", "VBIAS": "vb"}
+    lines = _head(corner, net) + [f"Vdd vdd 0 {vdd}", "Iload vb 0 DC 0",
+                                  f"X1 {' '.join(nodes[p] for p in ports)} {spec.name}"]
+    prints = ["op", "let v0 = v(vb)", "let i0 = -i(vdd)", "print v0", "print i0",
+              f"alter Iload dc={REF_STEP:g}", "op", "let vout = v(vb)", "print vout",
+              f"alter Iload dc={-REF_STEP:g}", "op", "let vin = v(vb)", "print vin"]
+    v = ngspice(f"swingref_{corner}", lines, prints, workdir / spec.name)
+    return {"vdd": vdd, "vref": v["v0"], "ratio": v["v0"] / vdd, "idd_uA": v["i0"] * 1e6,
+            "dv_out_mV": (v["vout"] - v["v0"]) * 1e3, "dv_in_mV": (v["vin"] - v["v0"]) * 1e3}
+
+
 MEASURED = ROOT / "reports" / "slices.toml"
 TIE_MARGIN = 0.01      # outputs within 1 % of VDD of their rail, unloaded (tests/test_slices.py)
 # decap figures in the datasheet against a fresh measurement (tests/test_slices.py): the
 # datasheet rounds to 4 digits; the bench is deterministic, so 1 % covers rounding only
 DECAP_TOLERANCE = 0.01
+# swing reference goals (tests/test_slices.py): VBIAS within 5 % of VDD of VDD/2 at every
+# corner, and within 25 mV for a 1 uA load step either way
+REF_RATIO, REF_RATIO_TOL, REF_REG_MV = 0.5, 0.05, 25.0
 BENCHES = {
     "tie": dict(fn=tie_dc, columns=["VDD V", "TIE_HI V", "TIE_LO V"], keys=["vdd", "hi", "lo"],
                 method="Operating point, outputs unloaded (a static control drives gates only)."),
+    "swingref": dict(fn=swingref_dc,
+                     columns=["VDD V", "VBIAS V", "VBIAS/VDD", "IDD uA", "dV at +1 uA mV", "dV at -1 uA mV"],
+                     keys=["vdd", "vref", "ratio", "idd_uA", "dv_out_mV", "dv_in_mV"],
+                     method="Operating point; then 1 uA drawn out of VBIAS (+) and pushed into it (-)."),
     "decap": dict(fn=decap_figures, columns=["VDD V", "C pF", "leakage nA"], keys=["vdd", "cap_pF", "leak_nA"],
                   method=f"Capacitance from the AC current at {AC_FREQ:g} Hz (C = Im(I) / 2 pi f V); "
                          "leakage = DC current from VDD at the corner's supply."),

@@ -27,6 +27,9 @@ DESCRIPTION = {
            "is on a rail: a diode-connected NMOS holds the first PMOS gate, and each output is a "
            "device drain whose gate is an internal node (as the kit's sg13g2_tiehi/tielo protect "
            "their outputs).",
+    "swingref": "Swing reference slice: VBIAS near VDD/2 on the slice's own bias track (never a "
+                "supply rail), from a diode-connected PMOS over a diode-connected NMOS; it tracks "
+                "VDD across corners. Sizing: bench/swingref_sizing.py (reports/swingref_sizing.md).",
     "decap": "Decap slice: MOS capacitance between VDD and VSS, NMOS (gate VDD) over the substrate "
              "tie, PMOS (gate VSS) in the NWell under the VDD strap. Devices: thin-oxide lv "
              "(sg13_lv_nmos/pmos), as the kit's sg13g2_decap_* cells: roughly 2.5x the capacitance "
@@ -38,6 +41,9 @@ DESCRIPTION = {
 CHECKS = {
     "tie": ["- DC at three corners on the extracted netlist: TIE_HI >= 99 % of VDD, TIE_LO <= 1 % of VDD "
             "(unloaded); no MOS gate on VDD or VSS in the hand CDL or the extracted netlist"],
+    "swingref": ["- DC at three corners on the extracted netlist: |VBIAS/VDD - 0.5| <= 0.05 and |dV| <= 25 mV "
+                 "for a 1 uA step either way; the figures above re-measured and compared with this "
+                 "table (1 %)"],
     "decap": ["- the figures above re-measured on the extracted netlist and compared with this table "
               "(tolerance 1 %: the table's rounding; the bench is deterministic)"],
 }

@@ -48,7 +48,9 @@ def _ctg() -> float:
 def _strip(s: SliceCell, *, xg: float, y0: float, w: float, length: float, pad_above: bool) -> dict:
     """One transistor, gate vertical at xg, Activ y0..y0+w; the gate pad beyond the Activ
     (above or below). Returns the contact centres and the gate pad centre."""
-    ctg, end = _ctg(), snap(R["Cnt.a"] / 2 + R["Cnt.c"])
+    # a longer gate moves its contacts out (Cnt.f from the gate edge)
+    ctg = max(_ctg(), snap(R["Cnt.a"] / 2 + R["Cnt.f"] + length / 2))
+    end = snap(R["Cnt.a"] / 2 + R["Cnt.c"])
     xs, xd = snap(xg - ctg), snap(xg + ctg)
     s.rect("Activ", xs - end, y0, xd + end, y0 + w)
     yc = snap(y0 + w / 2)
@@ -272,3 +274,59 @@ def decap_route(s: SliceCell, d: dict) -> None:
 def decap_add_pins(s: SliceCell, d: dict) -> None:
     """None beyond the frame's VDD, VSS and VBIAS: a decap has no signal pin."""
     return None
+
+
+# ----------------------------------------------------------------- swing reference slice
+def swingref_slice(*, name: str, canvas: Slice | None = None) -> SliceCell:
+    """Swing reference: VREF on the slice's own bias track (VBIAS), never on a rail.
+
+    A diode-connected PMOS (VDD to VBIAS) over a diode-connected NMOS (VBIAS to VSS), both
+    [slice] ref_length long, widths ref_pwidth / ref_nwidth (sized by
+    bench/swingref_sizing.py for VBIAS near VDD/2, tracking VDD across corners). The gates
+    sit on the output node, never on a rail. The node reaches the bias track by a via stack
+    at mid-height under the bias spine."""
+    s = _cell(name, canvas)
+    s.frame()
+    dev = swingref_place(s)
+    swingref_route(s, dev)
+    s.ties(nwell_bottom=dev["nwell_bottom"])
+    return s
+
+
+def swingref_place(s: SliceCell) -> dict:
+    f, c = s.f, s.canvas
+    length = c.ref_length
+    if length < R["Gat.a"] or min(c.ref_nwidth, c.ref_pwidth) < R["Cnt.a"] + 2 * R["Cnt.c"]:
+        raise ValueError(f"template ref_length/ref_nwidth/ref_pwidth ({length}, {c.ref_nwidth}, "
+                         f"{c.ref_pwidth}) below the rule minimum")
+    xg = snap(f.width / 2)                       # under the bias spine
+    yn = snap(f.sub_tie[1] + R["pSD.c1"] + R["pSD.j"])
+    yp = snap(f.nwell_tie[0] - R["pSD.d1"] - R["pSD.i"] - c.ref_pwidth)
+    d = dict(xg=xg, MN=_strip(s, xg=xg, y0=yn, w=c.ref_nwidth, length=length, pad_above=True),
+             MP=_strip(s, xg=xg, y0=yp, w=c.ref_pwidth, length=length, pad_above=False))
+    a = d["MP"]["activ"]
+    s.rect("pSD", a[0] - R["pSD.i"], yp - R["pSD.i"], a[2] + R["pSD.i"], f.nwell_tie[0] - R["pSD.d1"])
+    d["nwell_bottom"] = snap(yp - R["NW.c"])
+    return d
+
+
+def swingref_route(s: SliceCell, d: dict) -> None:
+    """Sources to the tie bars; each drain to its own gate pad; the two gate pads joined on
+    Metal1 (the VBIAS node), and a via stack from Metal1 to the bias layer at mid-height."""
+    f, c, m = s.f, s.canvas, _m1w()
+    ybar_s = (f.sub_tie[0] + f.sub_tie[1]) / 2
+    ybar_n = (f.nwell_tie[0] + f.nwell_tie[1]) / 2
+    x, y = d["MN"]["s"]
+    _wire(s, "Metal1", x, y, x, ybar_s, m)
+    x, y = d["MP"]["s"]
+    _wire(s, "Metal1", x, y, x, ybar_n, m)
+    for k in ("MN", "MP"):
+        (xd, yd), (xg, yg) = d[k]["d"], d[k]["g"]
+        _wire(s, "Metal1", xd, yd, xd, yg, m)
+        _wire(s, "Metal1", xd, yg, xg, yg, m)
+    _wire(s, "Metal1", *d["MN"]["g"], *d["MP"]["g"], m)
+    h = c.bias_width / 2
+    xm, ym = d["xg"], snap(f.height / 2)
+    box = (xm - h, ym - h, xm + h, ym + h)
+    s.rect("Metal1", *box)
+    s.via_stack("Metal1", c.bias_layer, box)
