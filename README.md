@@ -99,6 +99,11 @@ LU.a/LU.b hold in any mix). Slice: width is the SIZE of `sg13g2_IOPadOut16mA` in
 the kit's `sg13g2_io.lef`, read at build time (80 um today; a test feeds a
 widened LEF and sees 90 um); height 40 um, supplies on Metal3 straps, bias on its
 own Metal4 track, pins on Metal2, a tie ring per slice.
+The slice frame (`layout/slicecell.py`): VSS/VDD straps centred on the bottom/top
+edges (a column alternates mirrored copies, so each edge strap is shared), Metal2
+spines (VSS left, VDD right) joining every strap of a column, the VBIAS track plus a
+Metal4 spine at mid-width, and (tie policy) a substrate tie under VSS and an NWell
+tie under VDD; everything else stays half a spacing inside the boundary.
 
 ## Generators
 
@@ -133,8 +138,8 @@ and the other case files), never in a committed file:
   shape on the template's pin layer (`tests/test_template.py`; rail_width 0.40, rail or pin
   layer Metal2 are caught). `rail_layer`, `pin_layer` and `tap_policy` are read by the row
   frame (`layout/draw.py`), which refuses values it cannot draw; every [row] and [kit] key is
-  read by some module (a test), and the [slice] keys wait for the slice generators (a row of
-  the unmet list). rail_width 0.40 in a repository copy also makes every committed LEF stale
+  read by some module (a test), and every [slice] key by the slice frame or a slice
+  generator (`tests/test_slices.py`). rail_width 0.40 in a repository copy also makes every committed LEF stale
   after `make build` (`tests/test_views.py`).
 - Verilog specify against Liberty (`verify/crossviews.py`): each Liberty arc maps to one
   specify entry: combinational and three-state arcs to `(P => O)`, `rising_edge`/`falling_edge`
@@ -204,6 +209,25 @@ clocked inverter with split EN/ENB gate, TG pair) that share rail and output
 diffusion columns; their nets join on horizontal Metal2 tracks with one Via1 per
 Metal1 bar, in an upper band (over the PMOS strip) and a lower band (over the
 NMOS strip). Pins stay Metal1 bars of 0.26 um so the router can drop a Via1.
+
+Pad-pitch slices (issue 17): CLASS BLOCK, 80 x 40 um (width = the kit IO pad's LEF
+width), hand CDL, LEF, Verilog (supply ports), `datasheet.md` (`views/slicesheet.py`),
+no Liberty (no timing arc). Kept out of the row-cell list (`library.SLICES`), so
+characterization, funcsim and the tx4 block never see them. Checks: `tests/test_slices.py`
+(kit DRC in a tap / slice / slice / tap column, two columns side by side; kit LVS; device-less
+slices by `verify/slices.empty_lvs`, because the kit deck extracts no circuit from them;
+XOR; DC figures from `python -m flintmux.verify.slicebench --commit` into
+`reports/slices.toml`) and `tests/test_padstack.py` (`python -m flintmux.block.padstack`:
+every slice type abutting beside a kit `sg13g2_IOPadOut16mA`, DRC zero at the template
+width and at a 90 um IO LEF width, column LVS against the assembled hand CDLs).
+
+| slice | content | figures (extracted, typ / slow / fast) |
+|---|---|---|
+| flintmux_tapslice_1 | substrate + NWell ties only | - |
+| flintmux_fillslice_1 | straps, spines, bias track; no devices, no ties | - |
+| flintmux_tieslice_1 | TIE_HI / TIE_LO (Metal2 pins at the VDD edge), no gate on a rail | TIE_HI = VDD, TIE_LO < 0.1 uV |
+| flintmux_decapslice_1 | lv NMOS + PMOS, L 1 um, VDD-VSS | 26.4 / 25.1 / 27.6 pF; 573 / 156 / 2030 nA |
+| flintmux_swingrefslice_1 | VBIAS near VDD/2 (diode PMOS over diode NMOS) | 0.497 / 0.506 / 0.497 VDD; 6.6 / 12.2 / 3.8 mV per uA |
 
 ## Liberty (our own characterization)
 
