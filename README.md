@@ -192,7 +192,7 @@ still quotes today's numbers is kept as written) and refuses while a row has no 
 Every cell: hand-written CDL, generator, LEF, Verilog (specify), Liberty at
 typ_1p20V_25C / slow_1p08V_125C / fast_1p32V_m40C from our own ngspice runs on the
 Magic-extracted layout, and `datasheet.md`, all in `cells/<name>/`. Library-level
-Liberty per corner in `lib/`. All are row cells (CoreSite), drawn with klayout.db.
+Liberty per corner in `lib/`. The cells of this table are row cells (CoreSite), drawn with klayout.db.
 
 | cell | function | generator |
 |---|---|---|
