@@ -239,7 +239,8 @@ def _clock_pwl(n_edges: int, ui: float, vdd: float, skew: float) -> str:
     return _pwl(pts)
 
 
-def build_deck(ser: Serialiser, corner: str, rate_gbps: float, workdir: Path, periods: int = 2) -> tuple[Path, dict]:
+def build_deck(ser: Serialiser, corner: str, rate_gbps: float, workdir: Path, periods: int = 2,
+               load_f: float = LOAD_F) -> tuple[Path, dict]:
     c = CORNERS[corner]
     vdd = float(c["vdd"])
     ui = 1e-9 / rate_gbps
@@ -259,7 +260,8 @@ def build_deck(ser: Serialiser, corner: str, rate_gbps: float, workdir: Path, pe
     dut.write_text(rewrite_spice(ser.spice.read_text())[0])
     tstop = T0_S + len(bits) * ui
     tmax = min(TMAX_S, ui / 16)
-    nodes = dict(D0="d0", D1="d1", CK="ck", Y="y", VDD="vdd", VSS="0")
+    # the serialiser has its own supply source, so its energy is measured alone
+    nodes = dict(D0="d0", D1="d1", CK="ck", Y="y", VDD="vdd_dut", VSS="0")
     d0a, d0b = DATA_DRIVER
     c0, c1 = CLOCK_DRIVER
     deck = [
@@ -270,6 +272,7 @@ def build_deck(ser: Serialiser, corner: str, rate_gbps: float, workdir: Path, pe
         f".temp {c['temp']}",
         ".option noacct",
         f"Vdd vdd 0 {vdd}",
+        f"Vdut vdd_dut 0 {vdd}",
         # sources: fractional-ps skews so no two breakpoints coincide
         f"Vs_ck s_ck 0 PWL({_clock_pwl(len(bits), ui, vdd, 0.37e-12)})",
         f"Vs_d0 s_d0 0 PWL({_data_pwl(bits, 0, ui, vdd, 0.53e-12)})",
@@ -281,21 +284,21 @@ def build_deck(ser: Serialiser, corner: str, rate_gbps: float, workdir: Path, pe
         f"Xd11 b_d1 s_d1 vdd 0 {d0a}",
         f"Xd12 d1 b_d1 vdd 0 {d0b}",
         _instance(ser, nodes),
-        f"Cload y 0 {LOAD_F:g}",
+        f"Cload y 0 {load_f:g}",
         f"Xload yl y vdd 0 {LOAD_CELL}",
         f".tran {tmax / 5:.4e} {tstop:.6e} 0 {tmax:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata wave.txt v(y) v(ck) v(d0) v(d1)",
+        "wrdata wave.txt v(y) v(ck) v(d0) v(d1) i(vdut)",
         "quit",
         ".endc",
         ".end",
     ]
     deck_path = workdir / "eye.cir"
     deck_path.write_text("\n".join(deck) + "\n")
-    meta = dict(vdd=vdd, ui=ui, bits=bits, k0=k0, k1=k1, tstop=tstop)
+    meta = dict(vdd=vdd, ui=ui, bits=bits, k0=k0, k1=k1, tstop=tstop, load_f=load_f)
     return deck_path, meta
 
 
@@ -347,6 +350,8 @@ class EyeResult:
     sim_s: float
     note: str = ""
     png: Path | None = None
+    load_ff: float = LOAD_F * 1e15
+    energy_fj_per_bit: float = math.nan    # serialiser supply only, over the measured bits
 
     @property
     def eye_width_ui(self) -> float:
@@ -361,6 +366,7 @@ class EyeResult:
                 f"H {self.eye_height_v * 1e3:6.0f} mV  W {self.eye_width_ps:6.1f} ps ({self.eye_width_ui:4.2f} UI)  "
                 f"DDJ {self.ddj_ps:5.1f}  DCDrf {self.dcd_rf_ps:+6.1f}  DCDslot {self.dcd_slot_ps:+6.1f}  "
                 f"mism {self.mismatch_ps:+6.1f} ps  tD0 {self.delay_d0_ps:5.1f} tD1 {self.delay_d1_ps:5.1f}  "
+                f"{self.energy_fj_per_bit:5.1f} fJ/b  load {self.load_ff:g} fF  "
                 f"err {self.bit_errors}  xtra {self.extra_crossings}  ({self.sim_s:.1f}s){'  ' + self.note if self.note else ''}")
 
 
@@ -477,17 +483,28 @@ def plot_eye(t, y, meta, res: EyeResult, out: Path) -> Path:
     return out
 
 
+def energy_per_bit(t, i_vdd, meta) -> float:
+    """fJ per bit: supply energy of the serialiser over the measured bits (ngspice's
+    source current is negative when the source delivers)."""
+    t0 = T0_S + meta["k0"] * meta["ui"]
+    t1 = T0_S + meta["k1"] * meta["ui"]
+    m = (t >= t0) & (t <= t1)
+    e = -np.trapezoid(i_vdd[m], t[m]) * meta["vdd"]
+    return float(e / (meta["k1"] - meta["k0"]) * 1e15)
+
+
 def run(ser: Serialiser, corner: str, rate_gbps: float, periods: int = 2, png: bool = True,
-        workroot: Path = BUILD_EYE / "runs") -> EyeResult:
+        workroot: Path = BUILD_EYE / "runs", load_f: float = LOAD_F) -> EyeResult:
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; choose from {', '.join(CORNERS)}")
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise FlowError("ngspice not on PATH")
-    workdir = workroot / f"{ser.name}_{corner}_{rate_gbps:g}G"
+    tag = "" if load_f == LOAD_F else f"_{load_f * 1e15:g}fF"
+    workdir = workroot / f"{ser.name}_{corner}_{rate_gbps:g}G{tag}"
     if workdir.exists():
         shutil.rmtree(workdir)
-    deck, meta = build_deck(ser, corner, rate_gbps, workdir, periods)
+    deck, meta = build_deck(ser, corner, rate_gbps, workdir, periods, load_f)
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(_pdk_root()))
     t0 = time.monotonic()
     r = subprocess.run([ngspice, "-b", deck.name], capture_output=True, text=True, cwd=workdir, env=env)
@@ -506,8 +523,10 @@ def run(ser: Serialiser, corner: str, rate_gbps: float, periods: int = 2, png: b
         raise FlowError(f"ngspice stopped at {t[-1]:.3e} s of {meta['tstop']:.3e} s (see {log})")
     res, _ = analyse(t, y, ck, d0, d1, meta, ser.name, corner, rate_gbps)
     res.sim_s = dt
+    res.load_ff = load_f * 1e15
+    res.energy_fj_per_bit = energy_per_bit(t, data[:, 5], meta)
     if png:
-        res.png = plot_eye(t, y, meta, res, BUILD_EYE / f"{ser.name}_{corner}_{rate_gbps:g}G.png")
+        res.png = plot_eye(t, y, meta, res, BUILD_EYE / f"{ser.name}_{corner}_{rate_gbps:g}G{tag}.png")
     d = {k: (str(v) if isinstance(v, Path) else v) for k, v in res.__dict__.items()}
     (workdir / "result.json").write_text(json.dumps(d, indent=1))
     return res
@@ -522,16 +541,19 @@ def load_results(workroot: Path = BUILD_EYE / "runs") -> list[EyeResult]:
     return out
 
 
-def sweep(sers: list[Serialiser], corners, rates, periods=2, jobs=2, png=True) -> list[EyeResult]:
+def sweep(sers: list[Serialiser], corners, rates, periods=2, jobs=2, png=True,
+          load_f: float = LOAD_F) -> list[EyeResult]:
     todo = [(s, c, r) for s in sers for c in corners for r in rates]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        return list(ex.map(lambda a: run(*a, periods=periods, png=png), todo))
+        return list(ex.map(lambda a: run(*a, periods=periods, png=png, load_f=load_f), todo))
 
 
-def max_rate(results: list[EyeResult], name: str, corner: str = "slow") -> float | None:
+def max_rate(results: list[EyeResult], name: str, corner: str = "slow", load_ff: float | None = None) -> float | None:
     """Highest swept rate at which the eye is open (> OPEN_UI) at `corner`, all lower rates open too."""
     best = None
-    for r in sorted((x for x in results if x.name == name and x.corner == corner), key=lambda x: x.rate_gbps):
+    load_ff = LOAD_F * 1e15 if load_ff is None else load_ff
+    for r in sorted((x for x in results if x.name == name and x.corner == corner
+                     and abs(x.load_ff - load_ff) < 1e-6), key=lambda x: x.rate_gbps):
         if not r.open:
             break
         best = r.rate_gbps
@@ -539,9 +561,9 @@ def max_rate(results: list[EyeResult], name: str, corner: str = "slow") -> float
 
 
 def markdown(results: list[EyeResult]) -> str:
-    hdr = ("| serialiser | corner | Gb/s | UI ps | eye H mV | eye W ps | eye W UI | DDJ ps | DCD r/f ps | "
-           "DCD slot ps | mismatch ps | CK->Y D0/D1 ps | CK duty | D-CK pin margin ps | bit errors |\n"
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n")
+    hdr = ("| serialiser | corner | load fF | Gb/s | UI ps | eye H mV | eye W ps | eye W UI | DDJ ps | DCD r/f ps | "
+           "DCD slot ps | mismatch ps | CK->Y D0/D1 ps | CK duty | D-CK pin margin ps | fJ/bit | bit errors |\n"
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n")
     rows = []
     for r in results:
         if r.bit_errors or r.note:      # eye shut: crossing-based figures have no meaning
@@ -551,22 +573,24 @@ def markdown(results: list[EyeResult]) -> str:
             jit = (f"{r.ddj_ps:.1f} | {r.dcd_rf_ps:+.1f} | {r.dcd_slot_ps:+.1f} | {r.mismatch_ps:+.1f} | "
                    f"{r.delay_d0_ps:.0f}/{r.delay_d1_ps:.0f} | {r.ck_duty:.3f}")
             last = "0"
-        rows.append(f"| {r.name} | {r.corner} | {r.rate_gbps:g} | {r.ui_ps:.1f} | {r.eye_height_v * 1e3:.0f} | "
-                    f"{r.eye_width_ps:.1f} | {r.eye_width_ui:.2f} | {jit} | {r.pin_margin_ps:.0f} | {last} |")
+        rows.append(f"| {r.name} | {r.corner} | {r.load_ff:g} | {r.rate_gbps:g} | {r.ui_ps:.1f} | "
+                    f"{r.eye_height_v * 1e3:.0f} | {r.eye_width_ps:.1f} | {r.eye_width_ui:.2f} | {jit} | "
+                    f"{r.pin_margin_ps:.0f} | {r.energy_fj_per_bit:.1f} | {last} |")
     return hdr + "\n".join(rows) + "\n"
 
 
 def report_tables(res: list[EyeResult]) -> str:
     """Markdown: the full table, then the max rate per serialiser and corner."""
     order = {"typ": 0, "slow": 1}
-    res = sorted(res, key=lambda r: (r.name, order.get(r.corner, 9), r.rate_gbps))
-    lines = [markdown(res), f"| serialiser | corner | max rate (eye width > {OPEN_UI} UI, all lower rates open) |",
-             "|---|---|---|"]
-    for name in dict.fromkeys(r.name for r in res):
-        for c in dict.fromkeys(r.corner for r in res if r.name == name):
-            m = max_rate(res, name, c)
-            lo = min(r.rate_gbps for r in res if r.name == name and r.corner == c)
-            lines.append(f"| {name} | {c} | {f'{m:g} Gb/s' if m is not None else f'below {lo:g} Gb/s'} |")
+    res = sorted(res, key=lambda r: (r.load_ff, r.name, order.get(r.corner, 9), r.rate_gbps))
+    lines = [markdown(res), f"| serialiser | corner | load fF | max rate (eye width > {OPEN_UI} UI, all lower rates open) |",
+             "|---|---|---|---|"]
+    for ld in dict.fromkeys(r.load_ff for r in res):
+        for name in dict.fromkeys(r.name for r in res if r.load_ff == ld):
+            for c in dict.fromkeys(r.corner for r in res if r.name == name and r.load_ff == ld):
+                m = max_rate(res, name, c, ld)
+                lo = min(r.rate_gbps for r in res if r.name == name and r.corner == c and r.load_ff == ld)
+                lines.append(f"| {name} | {c} | {ld:g} | {f'{m:g} Gb/s' if m is not None else f'below {lo:g} Gb/s'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -579,6 +603,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rates", default=",".join(map(str, DEFAULT_RATES)))
     ap.add_argument("--corners", default="typ,slow")
     ap.add_argument("--periods", type=int, default=2)
+    ap.add_argument("--load-ff", type=float, default=LOAD_F * 1e15,
+                    help="capacitor on Y besides the kit sg13g2_inv_2 input (default %(default)g fF)")
     ap.add_argument("-j", "--jobs", type=int, default=usable_cpus())
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--markdown", type=Path, help="also write the table and max rates as markdown here")
@@ -604,7 +630,7 @@ def main(argv=None) -> int:
         rates = [float(x) for x in a.rates.split(",") if x]
         corners = [x for x in a.corners.split(",") if x]
         t = time.monotonic()
-        res = sweep(sers, corners, rates, a.periods, a.jobs, not a.no_png)
+        res = sweep(sers, corners, rates, a.periods, a.jobs, not a.no_png, a.load_ff * 1e-15)
     except FlowError as e:
         print(f"eye: error: {e}", file=sys.stderr)
         return 2
@@ -612,7 +638,7 @@ def main(argv=None) -> int:
         print(r.line())
     for s in sers:
         for c in corners:
-            m = max_rate(res, s.name, c)
+            m = max_rate(res, s.name, c, a.load_ff)
             print(f"max rate {s.name} {c}: {m if m is not None else 'none'} Gb/s (eye width > {OPEN_UI} UI)")
     print(f"{len(res)} runs in {time.monotonic() - t:.1f}s; eye PNGs in {BUILD_EYE}")
     if a.markdown:

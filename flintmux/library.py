@@ -96,7 +96,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg, dict(nf=d), ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (2, 4)],
-    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),
+    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],

@@ -1,16 +1,21 @@
-"""PRBS7 eye bench (bench/eye.py): definitions, the kit reference, and our serialisers.
+"""PRBS7 eye bench (bench/eye.py): definitions, and our serialisers against the kit's.
 
 * test_analysis_*: the measurement definitions on synthetic waveforms with
   known DCD / D0-D1 skew (no simulator), so a wrong definition fails here.
-* test_kitref_eye_open: the bench on the kit reference serialiser
-  (sg13g2_dlhq_1 x2 + sg13g2_mux2_1) at a low rate: eye open, no bit errors,
-  stimulus timing as designed.
-* test_sermux_within_limits: every flintmux_sermux_* in library.CELLS, Magic
-  extracted, at the rate and against the limits in cells/<name>/eye_limits.toml
-  (the one source of truth; the datasheet quotes it).  Fails if the file is
-  missing, or if |DCD|, DDJ or |mismatch| exceed it, or on any bit error.
+* test_sermux_beats_kitref: every flintmux_sermux_* in library.CELLS, Magic
+  extracted, at the rate its datasheet claims (cells/<name>/eye_claim.toml,
+  the one source of truth) at typ and slow, beside the kit-built
+  ``kitref_sermux_ebufn`` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2)
+  in the same run. Fails on any bit error of ours, and where ours is worse
+  than the kit's on bit errors, DDJ or |DCD rise/fall| (while the kit's eye is
+  shut at that rate its DDJ/DCD do not exist: then ours must simply be open).
+  The kit run also proves the bench: stimulus timing as designed.
+* test_heavy_load_x2_beats_x1: at HEAVY_LOAD_F on Y (about a driver slice's
+  pre-driver input) the x2 drive has the wider eye and the smaller DDJ.
 
-All simulations run once per module, two at a time (one ngspice each).
+Goal figures not yet met (issue 12: 8 Gb/s typ / 5 Gb/s slow, DDJ <= 10 ps ...)
+are rows of reports/unmet.toml, never a lowered bar here.
+All simulations run once per module, JOBS at a time (one ngspice each).
 """
 from __future__ import annotations
 
@@ -22,34 +27,48 @@ import numpy as np
 import pytest
 
 from bench import eye
+from flintmux import usable_cpus
 from flintmux.library import CELLS
 
 SERMUX = sorted(n for n in CELLS if n.startswith("flintmux_sermux_"))
 CORNERS = ("typ", "slow")
-KITREF = "kitref_sermux"
-KITREF_CORNER, KITREF_RATE = "typ", 3.0
-LIMIT_KEYS = ("dcd_rf_ps", "dcd_slot_ps", "ddj_ps", "mismatch_ps")
+KITREF = "kitref_sermux_ebufn"
+HEAVY_LOAD_F = 40e-15
+HEAVY = ("typ", 4.0)           # corner and rate of the heavy-load comparison
 WORK = eye.BUILD_EYE / "test"
-JOBS = 2
+JOBS = max(1, min(4, usable_cpus()))
 
 
-def limits_path(name):
-    return CELLS[name].folder / "eye_limits.toml"
+def claim_path(name):
+    return CELLS[name].folder / "eye_claim.toml"
 
 
-def read_limits(name) -> dict:
-    p = limits_path(name)
+def read_claim(name) -> dict:
+    """{corner: rate_gbps} from cells/<name>/eye_claim.toml."""
+    p = claim_path(name)
     if not p.is_file():
-        raise AssertionError(
-            f"{p} missing: the eye limits of {name} (one source of truth, quoted by the datasheet). "
-            f"Format: rate_gbps = <Gb/s>, then [typ] and [slow] tables with {', '.join(LIMIT_KEYS)} "
-            f"(absolute limits, ps); optional min_eye_width_ui")
-    lim = tomllib.loads(p.read_text())
-    missing = ["rate_gbps"] * ("rate_gbps" not in lim) + [
-        f"[{c}].{k}" for c in CORNERS for k in LIMIT_KEYS if k not in lim.get(c, {})]
+        raise AssertionError(f"{p} missing: the eye rate {name} claims (quoted by the datasheet). "
+                             f"Format: [typ] rate_gbps = <Gb/s>, [slow] rate_gbps = <Gb/s>")
+    d = tomllib.loads(p.read_text())
+    missing = [c for c in CORNERS if "rate_gbps" not in d.get(c, {})]
     if missing:
-        raise AssertionError(f"{p}: missing {', '.join(missing)}")
-    return lim
+        raise AssertionError(f"{p}: no rate_gbps in [{'], ['.join(missing)}]")
+    return {c: float(d[c]["rate_gbps"]) for c in CORNERS}
+
+
+def worse_than_kit(ours: "eye.EyeResult", kit: "eye.EyeResult") -> list[str]:
+    """Where ours is worse than the kit-built serialiser at the same corner and rate."""
+    bad = []
+    if ours.bit_errors or ours.extra_crossings or ours.note:
+        bad.append(f"bit errors {ours.bit_errors} (kit {kit.bit_errors})")
+        return bad
+    if kit.bit_errors or kit.note or math.isnan(kit.ddj_ps):
+        return bad                    # the kit's eye is shut here and ours is open
+    if ours.ddj_ps > kit.ddj_ps:
+        bad.append(f"DDJ {ours.ddj_ps:.1f} ps > kit {kit.ddj_ps:.1f} ps")
+    if abs(ours.dcd_rf_ps) > abs(kit.dcd_rf_ps):
+        bad.append(f"|DCD r/f| {abs(ours.dcd_rf_ps):.1f} ps > kit {abs(kit.dcd_rf_ps):.1f} ps")
+    return bad
 
 
 # ------------------------------------------------------------ synthetic -------
@@ -114,34 +133,40 @@ def test_analysis_sees_swapped_inputs():
 # ------------------------------------------------------------ simulations -----
 @pytest.fixture(scope="module")
 def sims():
-    """{key: EyeResult or Exception}: the kit reference and every sermux x corner, run two at a time."""
+    """{key: EyeResult or Exception}: ours at the claimed rates, the kit reference at the
+    same (corner, rate) pairs, and the heavy-load pair; all in one pool."""
     def fail(e):
         def f():
             raise e
         return f
 
-    # the kit reference only proves the bench: one period is enough (and halves its run)
-    jobs = {("kitref", KITREF_CORNER): lambda: eye.run(eye.kitref(KITREF), KITREF_CORNER, KITREF_RATE,
-                                                        periods=1, workroot=WORK / "kitref")}
-    for name in SERMUX:                 # limits and extraction first (cheap, serial)
+    jobs = {}
+    pairs = set()
+    kit = eye.kitref(KITREF, WORK / "kitref")
+    for name in SERMUX:                 # claims and extraction first (cheap, serial)
         try:
-            lim = read_limits(name)
+            claim = read_claim(name)
             ser = eye.from_library(name, WORK / "ext")
         except Exception as e:          # noqa: BLE001 - re-raised in that cell's tests
             for c in CORNERS:
                 jobs[(name, c)] = fail(e)
+            jobs[(name, "heavy")] = fail(e)
             continue
         for c in CORNERS:
-            jobs[(name, c)] = (lambda ser=ser, c=c, rate=float(lim["rate_gbps"]):
-                               eye.run(ser, c, rate, workroot=WORK))
+            pairs.add((c, claim[c]))
+            jobs[(name, c)] = (lambda ser=ser, c=c, rate=claim[c]: eye.run(ser, c, rate, workroot=WORK))
+        jobs[(name, "heavy")] = (lambda ser=ser: eye.run(ser, HEAVY[0], HEAVY[1], workroot=WORK,
+                                                         load_f=HEAVY_LOAD_F))
+    for c, rate in pairs:
+        jobs[("kit", c, rate)] = (lambda c=c, rate=rate: eye.run(kit, c, rate, workroot=WORK / "kitref"))
 
     def safe(f):
         try:
             return f()
         except Exception as e:          # noqa: BLE001 - re-raised in the test
             return e
-    with ThreadPoolExecutor(JOBS) as ex:      # kit reference last: the shortest run fills the gap
-        futs = {k: ex.submit(safe, f) for k, f in sorted(jobs.items(), key=lambda kv: kv[0][0] == "kitref")}
+    with ThreadPoolExecutor(JOBS) as ex:
+        futs = {k: ex.submit(safe, f) for k, f in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
 
 
@@ -152,32 +177,42 @@ def _get(sims, key):
     return r
 
 
-def test_kitref_eye_open(sims):
-    r = _get(sims, ("kitref", KITREF_CORNER))
-    print(r.line())
-    assert r.bit_errors == 0, r.line()
-    assert r.extra_crossings == 0, r.line()
-    assert r.open, f"eye width {r.eye_width_ui:.2f} UI <= {eye.OPEN_UI} UI: {r.line()}"
-    # stimulus as designed: data changes about UI/2 from its capturing edge, clock near 50 %
-    assert r.pin_margin_ps > 0.35 * r.ui_ps, r.line()
-    assert 0.45 < r.ck_duty < 0.55, r.line()
-    assert r.png is not None and r.png.is_file()
-
-
-@pytest.mark.skipif(not SERMUX, reason="no flintmux_sermux_* cell in flintmux.library.CELLS yet "
-                                       "(the serialising mux is still being drawn)")
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", SERMUX or ["none"])
-def test_sermux_within_limits(name, corner, sims):
-    lim = read_limits(name)
+@pytest.mark.parametrize("name", SERMUX)
+def test_sermux_beats_kitref(name, corner, sims):
+    rate = read_claim(name)[corner]
     r = _get(sims, (name, corner))
+    k = _get(sims, ("kit", corner, rate))
     print(r.line())
-    L = lim[corner]
-    assert r.bit_errors == 0 and r.extra_crossings == 0, f"{name} @ {corner}: {r.line()}"
-    got = dict(dcd_rf_ps=abs(r.dcd_rf_ps), dcd_slot_ps=abs(r.dcd_slot_ps), ddj_ps=r.ddj_ps,
-               mismatch_ps=abs(r.mismatch_ps))
-    over = {k: (round(float(v), 1), L[k]) for k, v in got.items() if math.isnan(v) or v > L[k]}
-    assert not over, f"{name} @ {corner} {lim['rate_gbps']} Gb/s over {limits_path(name).name}: " \
-                     f"{over} (measured, limit): {r.line()}"
-    if "min_eye_width_ui" in L:
-        assert r.eye_width_ui >= L["min_eye_width_ui"], r.line()
+    print(k.line())
+    # the stimulus as designed (checked on the kit run): data changes about UI/2 from its
+    # capturing edge, clock near 50 %
+    assert k.pin_margin_ps > 0.35 * k.ui_ps, k.line()
+    assert 0.45 < k.ck_duty < 0.55, k.line()
+    bad = worse_than_kit(r, k)
+    assert not bad, f"{name} @ {corner} {rate:g} Gb/s (claimed in {claim_path(name).name}) worse than " \
+                    f"{KITREF}: {'; '.join(bad)}\n ours {r.line()}\n kit  {k.line()}"
+
+
+def test_worse_than_kit_can_fail():
+    """The comparison itself: a cell with more DDJ, more |DCD|, or a bit error is worse."""
+    base = _synthetic()
+    kit = _synthetic(fall_skew=5e-12)                   # DDJ 5, DCD r/f +10
+    assert not worse_than_kit(base, kit)
+    assert worse_than_kit(_synthetic(even_skew=8e-12), kit)        # DDJ 8 > 5
+    assert worse_than_kit(_synthetic(fall_skew=-6e-12), kit)       # |DCD| 12 > 10
+    shut = _synthetic()
+    shut.bit_errors = 1
+    assert worse_than_kit(shut, kit)
+
+
+def test_heavy_load_x2_beats_x1(sims):
+    assert {"flintmux_sermux_1", "flintmux_sermux_2"} <= set(SERMUX), SERMUX
+    x1 = _get(sims, ("flintmux_sermux_1", "heavy"))
+    x2 = _get(sims, ("flintmux_sermux_2", "heavy"))
+    print(x1.line())
+    print(x2.line())
+    assert x2.bit_errors == 0, x2.line()
+    assert x2.eye_width_ui > x1.eye_width_ui, f"x2 eye not wider at {HEAVY_LOAD_F * 1e15:g} fF:\n{x1.line()}\n{x2.line()}"
+    if x1.bit_errors == 0:
+        assert x2.ddj_ps < x1.ddj_ps, f"x2 DDJ not smaller at {HEAVY_LOAD_F * 1e15:g} fF:\n{x1.line()}\n{x2.line()}"

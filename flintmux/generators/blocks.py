@@ -248,15 +248,40 @@ def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False,
     return b
 
 
-def cinv(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
-    """Clocked inverter: rail | EN/ENB | A | Y (natural order).
+def narrow(y: dict[str, float], wn: float | None, wp: float | None) -> dict[str, float]:
+    """The cell plan with narrower strips for one block (a weak keeper): the
+    gate-contact tracks stay where every block has them."""
+    out = dict(y)
+    for key, w, full in (("n1", wn, y["n1"] - y["n0"]), ("p0", wp, y["p1"] - y["p0"])):
+        if w is None:
+            continue
+        if w > full + 1e-9:
+            raise ValueError(f"width {w} um is wider than the cell plan's {full:.3f} um strip")
+        if w < R["Cnt.a"] + 2 * R["Cnt.c"] - 1e-9:
+            raise ValueError(f"width {w} um is below the minimum contacted width")
+        out[key] = snap(y["n0"] + w) if key == "n1" else snap(y["p1"] - w)
+    return out
+
+
+def cinv(c: RowCell, xc0: float, y, *, flip: bool = False, clock_out: bool = False,
+         wn: float | None = None, wp: float | None = None) -> Placed:
+    """Clocked inverter: rail | EN/ENB | A | Y (natural order), or with
+    ``clock_out`` rail | A | EN/ENB | Y (the clock devices next to the output,
+    so the stack node is already at the rail when the clock opens it: a C2MOS
+    latch input that follows its data as soon as it opens).
 
     PMOS stack VDD-ENB-A-Y, NMOS stack VSS-EN-A-Y: Y = !A while EN=1 (ENB=0),
     high impedance while EN=0. EN and ENB are separate pins (split gate), so a
     cell shares its clock and clock complement among all its clocked stages.
+    ``wn``/``wp`` narrow this block's strips (a weak keeper; see narrow).
     """
-    xs = _place_columns(xc0, [CG, GG_PAD, CG], flip)
+    y = narrow(y, wn, wp)
+    # clock_out: the split gate's lower bar faces the output column's via-able
+    # lower band, so those two are a bar pitch apart
+    xs = _place_columns(xc0, [CG, GG_PAD, CG_BAR if clock_out else CG], flip)
     r, ge, ga, yo = xs
+    if clock_out:
+        ge, ga = ga, ge
     _strips(c, xs, y)
     _split_gate(c, ge, y)
     _full_gate(c, ga, y)
@@ -266,6 +291,59 @@ def cinv(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
     pins = {"EN": _in_bar(c, ge, y, "down"), "ENB": _in_bar(c, ge, y, "up"),
             "A": _in_bar(c, ga, y, "up"), "Y": _out_column(c, yo, y)}
     return _placed("cinv", xs, ("R", "S"), pins, flip)
+
+
+def tgpair(c: RowCell, xc0: float, y, *, flip: bool = False,
+           wn: float | None = None, wp: float | None = None) -> Placed:
+    """Two transmission gates onto one node (a clock-selected mux fed by driven nodes):
+
+        A0 | g1 | n | g2 | A1
+        g1: PMOS gate P1, NMOS gate N1; g2: PMOS gate P2, NMOS gate N2
+
+    Every column carries a full-height bar, so the columns are a bar pitch apart.
+    ``wn``/``wp`` narrow the strips (see narrow).
+    """
+    y = narrow(y, wn, wp)
+    xs = _place_columns(xc0, [CG_BAR] * 4, flip)
+    a0, g1, n, g2, a1 = xs
+    _strips(c, xs, y)
+    for g in (g1, g2):
+        _split_gate(c, g, y)
+    nc, pc = _contacts(c, (a0, n, a1), y)
+    pins = {"A0": _out_bar(c, a0, nc, pc, 0), "A1": _out_bar(c, a1, nc, pc, 0),
+            "P1": _in_bar(c, g1, y, "up"), "N1": _in_bar(c, g1, y, "down"),
+            "P2": _in_bar(c, g2, y, "up"), "N2": _in_bar(c, g2, y, "down"),
+            "Y": _out_bar(c, n, nc, pc, 0)}
+    return _placed("tgpair", xs, ("S", "S"), pins, flip)
+
+
+def tgon(c: RowCell, xc0: float, y, *, flip: bool = False,
+         wn: float | None = None, wp: float | None = None) -> Placed:
+    """Always-on transmission gate A -> Y (a delay matched to an inverter's):
+
+        A | gn | gp | Y     NMOS gate gn tied to VDD, PMOS gate gp tied to VSS
+
+    The two gates sit on different columns (gn over the NMOS strip only, gp
+    over the PMOS strip only), so each pad reaches its rail on Metal1 without
+    crossing the other: gn's pad (track A) rises over the PMOS diffusion,
+    which has no gate there, to VDD; gp's (track B) falls to VSS.
+    ``wn``/``wp`` narrow the strips (see narrow).
+    """
+    y = narrow(y, wn, wp)
+    xs = _place_columns(xc0, [CG_BAR] * 3, flip)
+    a, gn, gp, yo = xs
+    _strips(c, xs, y)
+    ext = R["Gat.c"]
+    _gate(c, gn, y["n0"] - ext, y["ya"])
+    _gate(c, gp, y["yb"], y["p1"] + ext)
+    c.poly_contact(gn, y["ya"])
+    c.poly_contact(gp, y["yb"])
+    m = R["M1.a"] / 2
+    c.rect("Metal1", gn - m, y["ya"], gn + m, c.height)
+    c.rect("Metal1", gp - m, 0, gp + m, y["yb"])
+    nc, pc = _contacts(c, (a, yo), y)
+    pins = {"A": _out_bar(c, a, nc, pc, 0), "Y": _out_bar(c, yo, nc, pc, 0)}
+    return _placed("tgon", xs, ("S", "S"), pins, flip)
 
 
 def tgmux(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
@@ -296,18 +374,22 @@ def tgmux(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
     return _placed("tgmux", xs, ("R", "R"), pins, flip)
 
 
-BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux}
+BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux, "tgpair": tgpair, "tgon": tgon}
 
 
 # --------------------------------------------------------------- composition --
 def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
-            pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = ()) -> RowCell:
+            pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = (),
+            prefer: dict[str, tuple[int, ...]] | None = None) -> RowCell:
     """Place stages left to right and join their nets on Metal2.
 
     stages: (block kind, block params, {block pin: net}); params may hold
     ``flip``. Two neighbouring rail columns are shared (one diffusion); any
     other neighbours are a diffusion gap apart.
     pins: top-level pin -> (stage index as str, block pin) whose Metal1 bar carries the label.
+    prefer: net -> indices into m2_tracks() tried first for that net (routed before the
+    others): keeps two nets that switch against each other (a clock and its
+    complement) off neighbouring tracks.
     """
     r = _row()
     y = plan(wn, wp)
@@ -347,15 +429,18 @@ def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
             lst = nets.setdefault(net, [])
             lst.extend(b.pins[k] for k in keys if b.pins[k] not in lst)
     tracks = m2_tracks(y)
-    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]))
+    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]),
+             prefer={k: [tracks[i] for i in v] for k, v in (prefer or {}).items()})
     for pin, (idx, bp) in pins.items():
         c.label(pin, "Metal1", blocks[int(idx)].pins[bp], "OUTPUT" if pin in outputs else "INPUT")
     return c
 
 
 def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
-             n_up: int | None = None) -> dict[str, float]:
-    """Join each net's bars by a horizontal Metal2 track and one Via1 per bar."""
+             n_up: int | None = None, prefer: dict[str, list[float]] | None = None) -> dict[str, float]:
+    """Join each net's bars by a horizontal Metal2 track and one Via1 per bar
+    (nets in ``prefer`` first, on their preferred tracks where they fit)."""
+    prefer = prefer or {}
     v = R["V1.a"] / 2
     m2h = R["M2.a"] / 2
     ext = v + R["V1.c"] + 0.0                # Metal2 end beyond the outer vias (V1 enclosure)
@@ -365,14 +450,14 @@ def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
     busy: dict[float, list[tuple[float, float]]] = {t: [] for t in tracks}
     used: dict[str, float] = {}
     order = sorted((n for n in nets if len(nets[n]) > 1),
-                   key=lambda n: (min(b[0] for b in nets[n]), n))
+                   key=lambda n: (n not in prefer, min(b[0] for b in nets[n]), n))
     def reach(b, t):
         return b[1] + v + R["V1.c1"] <= t + 1e-9 and t <= b[3] - v - R["V1.c1"] + 1e-9
 
     def place(net, bars):
         xs = [snap((b[0] + b[2]) / 2) for b in bars]
         lo, hi = min(xs) - ext, max(xs) + ext
-        for t in tracks:
+        for t in prefer.get(net, []) + [t for t in tracks if t not in prefer.get(net, [])]:
             if all(reach(b, t) for b in bars) and \
                     all(hi + R["M2.b"] <= a or lo >= z + R["M2.b"] for a, z in busy[t]):
                 busy[t].append((lo, hi))

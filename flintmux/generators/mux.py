@@ -59,21 +59,81 @@ def mux2tg(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
     return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
 
 
-def sermux(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
-    """Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers."""
-    on_ck1 = {"EN": "CK", "ENB": "CKB"}      # clocked stage on while CK=1
-    on_ck0 = {"EN": "CKB", "ENB": "CK"}      # on while CK=0
-    stages = [
-        ("inv", F, {"A": "l0", "Y": "l0b"}),                     # 0 latch 0 inverter
-        ("inv", {"nf": 2, **OUT}, {"A": "CK", "Y": "CKB"}),      # 1 clock complement
-        ("cinv", {}, {"A": "l0b", "Y": "l0", **on_ck1}),         # 2 latch 0 keeper
-        ("cinv", F, {"A": "D0", "Y": "l0", **on_ck0}),           # 3 latch 0 input
-        ("cinv", {}, {"A": "l0b", "Y": "yn", **on_ck1}),         # 4 mux leg: D0 while CK=1
-        ("cinv", F, {"A": "l1b", "Y": "yn", **on_ck0}),          # 5 mux leg: D1 while CK=0
-        ("inv", {"nf": _nf(nf), **OUT}, {"A": "yn", "Y": "Y"}),  # 6 output
-        ("cinv", {}, {"A": "l1b", "Y": "l1", **on_ck0}),         # 7 latch 1 keeper
-        ("cinv", F, {"A": "D1", "Y": "l1", **on_ck1}),           # 8 latch 1 input
-        ("inv", {}, {"A": "l1", "Y": "l1b"}),                    # 9 latch 1 inverter
+# Serialiser device groups (issue 12): (fingers or parallel blocks, wn, wp per finger, um).
+# Chosen by bench/sermux_sizing.py (reports/sermux_sizing.md); the CDL repeats them.
+SERMUX_SIZES = {
+    "ckb": (1, 0.74, 1.12),    # CK -> CKB inverter
+    "ckd": (1, 0.64, 0.90),    # CK -> CKD always-on transmission gate
+    "li": (1, 0.64, 0.90),     # latch input (C2MOS)
+    "lk": (1, 0.30, 0.30),     # latch keeper (clocked, weak)
+    "lf": (1, 0.74, 1.12),     # latch output inverter (drives the mux)
+    "tg": (1, 0.64, 0.90),     # mux transmission gates
+    "di": (1, 0.74, 1.12),     # D -> latch input inverter (hold margin, light D pin)
+    "odrv": (1, 0.74, 1.12),   # ynb -> Y (the drive)
+}
+_PARALLEL = ("ckd", "li", "lk", "tg")      # blocks repeated side by side; the others are inverter fingers
+
+
+def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = WP):
+    """Half-rate 2:1 serialiser (D0, D1, CK -> Y), issue 12 topology.
+
+    * clock splitter: CKB = !CK (inverter), CKD = CK through an always-on
+      transmission gate, so CKB and CKD switch together;
+    * two C2MOS latches, clock devices next to the storage node: l0 = !D0
+      transparent while CK=0, l1 = !D1 while CK=1; each with an output
+      inverter (l0 -> l0b) and a weak clocked keeper;
+    * a transmission-gate pair driven by the latch output inverters onto yn
+      (l0b while CK=1, l1b while CK=0): no TG touches a storage node;
+    * yn -> ynb -> Y.
+
+    sizes: group -> (count, wn, wp) overriding SERMUX_SIZES (see there).
+    """
+    sz = {**SERMUX_SIZES, **(sizes or {})}
+    unknown = set(sz) - set(SERMUX_SIZES)
+    if unknown:
+        raise ValueError(f"unknown sermux size groups {sorted(unknown)}; known {sorted(SERMUX_SIZES)}")
+    for g, (n, gwn, gwp) in sz.items():
+        if n < (0 if g == "ckd" else 1):
+            raise ValueError(f"{g}: count {n} must be >= 1")
+    # ckd count 0: no transmission gate, the clocked stages take CK itself
+    ckd = "CKD" if sz["ckd"][0] else "CK"
+    on_ck1 = {"EN": ckd, "ENB": "CKB"}        # clocked stage on while CK=1
+    on_ck0 = {"EN": "CKB", "ENB": ckd}        # on while CK=0
+
+    def w(g):
+        return {"wn": sz[g][1], "wp": sz[g][2]}
+
+    def inv(g, flip=False):
+        return {"nf": sz[g][0], **w(g), "flip": flip}
+
+    nli, nck = sz["li"][0], sz["ckb"][0]
+    li = {"clock_out": True, **w("li")}
+    # left to right: clock splitter, latch 0, mux, latch 1, output. The latch
+    # output inverters sit either side of the mux, so l0b and l1b end at its two
+    # outer columns and share one Metal2 track; CKB, CKD, l0b/l1b and yn fill the
+    # upper band.
+    named = [
+        ("di0", ("inv", inv("di"), {"A": "D0", "Y": "d0b"})),
+        *[("li0", ("cinv", {**li, "flip": i % 2 == 0}, {"A": "d0b", "Y": "l0", **on_ck0})) for i in range(nli)],
+        ("lk0", ("cinv", {**w("lk"), "flip": nli % 2 == 0}, {"A": "l0b", "Y": "l0", **on_ck1})),
+        ("lf0", ("inv", inv("lf"), {"A": "l0", "Y": "l0b"})),
+        ("ckb", ("inv", inv("ckb"), {"A": "CK", "Y": "CKB"})),
+        *[("ckd", ("tgon", w("ckd"), {"A": "CK", "Y": "CKD"})) for _ in range(sz["ckd"][0])],
+        *[("tg", ("tgpair", w("tg"), {"A0": "l0b", "A1": "l1b", "Y": "yn",
+                                      "N1": ckd, "P1": "CKB", "N2": "CKB", "P2": ckd}))
+          for _ in range(sz["tg"][0])],
+        ("odrv", ("inv", inv("odrv"), {"A": "yn", "Y": "Y"})),
+        ("lf1", ("inv", inv("lf", True), {"A": "l1", "Y": "l1b"})),
+        ("lk1", ("cinv", {**w("lk"), "flip": nli % 2 == 1}, {"A": "l1b", "Y": "l1", **on_ck0})),
+        *[("li1", ("cinv", {**li, "flip": i % 2 == 1}, {"A": "d1b", "Y": "l1", **on_ck1})) for i in range(nli)],
+        ("di1", ("inv", inv("di", True), {"A": "D1", "Y": "d1b"})),
     ]
-    pins = {"CK": ("1", "A"), "D0": ("3", "A"), "D1": ("8", "A"), "Y": ("6", "Y")}
-    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("Y",))
+    if sz["lk"][0] != 1:
+        raise ValueError("lk: one keeper per latch")
+    stages = [s for _, s in named]
+    idx = {k: str(i) for i, (k, _) in enumerate(named)}
+    pins = {"D0": (idx["di0"], "A"), "D1": (idx["di1"], "A"), "CK": (idx["ckb"], "A"), "Y": (idx["odrv"], "Y")}
+    # CKD and CKB switch against each other: top and bottom of each Metal2 band
+    # (blocks.m2_tracks order: upper band bottom-up, then lower band bottom-up)
+    prefer = {ckd: (3, 6), "CKB": (0, 4)}
+    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("Y",), prefer=prefer)
