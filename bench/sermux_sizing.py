@@ -241,8 +241,8 @@ def search(cdl_path: Path, subckt: str, rounds: int, log) -> tuple[dict, list[di
 # ------------------------------------------------------- layout in the loop ----
 def layout_netlist(sizes: dict, tag: str, name: str = "flintmux_sermux_1", probe: bool = False) -> Path:
     """Draw the serialiser with these group sizes (generators/mux.sermux), extract it with Magic."""
-    from flintmux.generators.mux import sermux
-    from flintmux.verify import extract
+    from flintmux.layout.generators.mux import sermux
+    from flintmux.verify.kit import extract
     wd = WORK / "layout" / tag
     wd.mkdir(parents=True, exist_ok=True)
     cell = sermux(name=name, sizes=sizes)
@@ -265,7 +265,7 @@ def _merit(r: eye.EyeResult) -> float:
 
 def evaluate_layout(points: list[dict], tag: str, goal=GOAL, jobs: int | None = None) -> list[dict]:
     """Each sizing point drawn, extracted and run through the eye bench at every goal."""
-    from flintmux.generators.mux import SERMUX_SIZES
+    from flintmux.layout.generators.mux import SERMUX_SIZES
     nets = [layout_netlist(p, f"{tag}_{i}") for i, p in enumerate(points)]
     todo = [(i, c, r) for i in range(len(points)) for c, r in goal]
 
@@ -296,7 +296,7 @@ MAX_COUNT = 4
 def layout_moves(base: dict) -> list[dict]:
     """One-step neighbours of a layout sizing: one more/less finger or block of a
     group, or (inverters) the PMOS per finger 20 % narrower/wider."""
-    from flintmux.generators.mux import SERMUX_SIZES
+    from flintmux.layout.generators.mux import SERMUX_SIZES
     full = {**SERMUX_SIZES, **base}
     out = []
     for g, (n, wn, wp) in full.items():
@@ -315,7 +315,7 @@ def layout_moves(base: dict) -> list[dict]:
 
 def drawable(sizes: dict) -> bool:
     """The generator can place and route it (a second mux block, say, runs out of Metal2 tracks)."""
-    from flintmux.generators.mux import sermux
+    from flintmux.layout.generators.mux import sermux
     try:
         sermux(name="probe", sizes=sizes)
     except ValueError:

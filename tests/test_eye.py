@@ -28,7 +28,7 @@ import pytest
 
 from bench import eye
 from flintmux import usable_cpus
-from flintmux.library import CELLS
+from flintmux.layout.library import CELLS
 
 SERMUX = sorted(n for n in CELLS if n.startswith("flintmux_sermux_"))
 CORNERS = ("typ", "slow")
