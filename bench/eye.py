@@ -595,6 +595,41 @@ def report_tables(res: list[EyeResult]) -> str:
     return "\n".join(lines) + "\n"
 
 
+KITREF_PARTS = {   # kit cells and the pin of each that CK drives
+    "kitref_sermux": (("sg13g2_inv_1", "A"), ("sg13g2_dlhq_1", "GATE"), ("sg13g2_dlhq_1", None),
+                      ("sg13g2_mux2_1", "S")),
+    "kitref_sermux_ebufn": (("sg13g2_inv_1", "A"), ("sg13g2_dlhq_1", "GATE"), ("sg13g2_dlhq_1", None),
+                            ("sg13g2_mux2_1", "S"), ("sg13g2_ebufn_2", None)),
+}
+
+
+def cost_table(results: list[EyeResult], cells: list[str], rate: float = 4.0, corner: str = "typ") -> str:
+    """Markdown: area, CK input capacitance (typ Liberty) and energy per bit (this bench,
+    `rate` Gb/s, `corner`) of our serialisers and the kit-built ones."""
+    from flintmux.layout.library import get
+    from flintmux.layout.template import lef_macro_size
+    from flintmux.views import libread as L
+    from flintmux.views.datasheet import kit_lib
+    kit = kit_lib("typ_1p20V_25C")
+    kit_lef = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    e = {r.name: r.energy_fj_per_bit for r in results
+         if r.corner == corner and r.rate_gbps == rate and abs(r.load_ff - LOAD_F * 1e15) < 1e-6}
+    rows = ["| serialiser | area um2 | CK input cap fF (typ Liberty) | fJ/bit at "
+            f"{rate:g} Gb/s {corner} (PRBS7, supply of the serialiser only) |", "|---|---|---|---|"]
+    for name in cells:
+        spec = get(name)
+        w, h = lef_macro_size(spec.folder / f"{name}.lef", name)
+        lib = L.load(spec.folder / f"{name}_typ_1p20V_25C.lib")
+        cap = L.pin_cap(lib, name, "CK")
+        rows.append(f"| {name} | {w * h:.2f} | {cap:.2f} | {e.get(name, math.nan):.1f} |")
+    for name, parts in KITREF_PARTS.items():
+        area = sum(math.prod(lef_macro_size(kit_lef, c)) for c, _ in parts)
+        cap = sum(L.pin_cap(kit, c, p) for c, p in parts if p)
+        rows.append(f"| {name} (kit cells, schematic netlists) | {area:.2f} | {cap:.2f} | "
+                    f"{e.get(name, math.nan):.1f} |")
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bench.eye", description=__doc__.split("\n")[0])
     ap.add_argument("--kitref", action="store_true", help="both kit reference serialisers")
@@ -609,6 +644,8 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=usable_cpus())
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--markdown", type=Path, help="also write the table and max rates as markdown here")
+    ap.add_argument("--cost", action="store_true",
+                    help="with --markdown: append the area / CK cap / energy table (needs the 4 Gb/s typ runs)")
     ap.add_argument("--collect", type=Path, metavar="MD",
                     help="write the tables of every stored run (build/eye/runs/*/result.json) to MD; no simulation")
     a = ap.parse_args(argv)
@@ -644,7 +681,10 @@ def main(argv=None) -> int:
     print(f"{len(res)} runs in {time.monotonic() - t:.1f}s; eye PNGs in {BUILD_EYE}")
     if a.markdown:
         a.markdown.parent.mkdir(parents=True, exist_ok=True)
-        a.markdown.write_text(report_tables(res))
+        text = report_tables(res)
+        if a.cost:
+            text += "\n" + cost_table(res, a.cell)
+        a.markdown.write_text(text)
     return 0
 
 

@@ -4,51 +4,75 @@
 * View Name:    schematic (hand-written; the LVS reference, never derived from layout)
 * Function:     half-rate 2:1 serialiser (dual-edge flip-flop of the thesis)
 *               CK=1: Y = D0 taken at CK rise;  CK=0: Y = D1 taken at CK fall
-* Clocked inverter "CINV(A, EN, ENB) -> out": PMOS stack VDD-ENB-A-out,
-* NMOS stack VSS-EN-A-out; on while EN=1. CK and CKB drive them directly.
+* Topology (issue 12; generators/mux.py sermux):
+*   D0 -> d0b input inverter; latch 0 = C2MOS input d0b -> l0 (clock devices next
+*   to l0, transparent while CK=0, clocked by CK and its own complement ckl0),
+*   weak clocked keeper, output inverter l0 -> l0b; clock splitter CKB = !CK
+*   (inverter) and CKD = CK (always-on transmission gates, matched delay);
+*   transmission-gate mux l0b -> yn while CK=1, l1b -> yn while CK=0;
+*   output inverter yn -> Y (3 fingers); latch 1 mirrored (transparent while CK=1).
+* Device names M<group><index>_<role>: the groups bench/sermux_sizing.py sizes.
+* Widths are totals over the fingers (ng); parallel blocks are separate devices.
 ************************************************************************
 .SUBCKT flintmux_sermux_2 CK D0 D1 Y VDD VSS
 *.PININFO CK:I D0:I D1:I Y:O VDD:B VSS:B
-* clock complement CK -> CKB, two fingers
-MN0 CKB CK VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MP0 CKB CK VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
-* latch 0 input: CINV(D0, EN=CKB, ENB=CK) -> l0, open while CK=0
-MP1 p1 CK VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP2 l0 D0 p1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN1 n1 CKB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN2 l0 D0 n1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-* latch 0 inverter l0 -> l0b
-MN3 l0b l0 VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP3 l0b l0 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-* latch 0 keeper: CINV(l0b, EN=CK, ENB=CKB) -> l0, on while CK=1
-MP4 p2 CKB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP5 l0 l0b p2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN4 n2 CK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN5 l0 l0b n2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-* mux leg 0: CINV(l0b, EN=CK, ENB=CKB) -> yn, on while CK=1
-MP6 p3 CKB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP7 yn l0b p3 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN6 n3 CK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN7 yn l0b n3 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-* mux leg 1: CINV(l1b, EN=CKB, ENB=CK) -> yn, on while CK=0
-MP8 p4 CK VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP9 yn l1b p4 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN8 n4 CKB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN9 yn l1b n4 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-* output inverter yn -> Y, 2 finger(s)
-MN10 Y yn VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MP10 Y yn VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
-* latch 1 keeper: CINV(l1b, EN=CKB, ENB=CK) -> l1, on while CK=0
-MP11 p5 CK VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP12 l1 l1b p5 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN11 n5 CKB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN12 l1 l1b n5 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-* latch 1 input: CINV(D1, EN=CK, ENB=CKB) -> l1, open while CK=1
-MP13 p6 CKB VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MP14 l1 D1 p6 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-MN13 n6 CK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MN14 l1 D1 n6 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-* latch 1 inverter l1 -> l1b
-MN15 l1b l1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-MP15 l1b l1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+* data input inverters
+Mdi0_n d0b D0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+Mdi0_p d0b D0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+Mdi1_n d1b D1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+Mdi1_p d1b D1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* latch clock complements ckl0 = ckl1 = !CK, one beside each latch
+Mckl0_n ckl0 CK VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+Mckl0_p ckl0 CK VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+Mckl1_n ckl1 CK VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+Mckl1_p ckl1 CK VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+* latch 0 input, two parallel stages: l0 = !d0b = D0 while CK=0 (NMOS clock ckl0, PMOS clock CK)
+Mli0_nd1 n0a d0b VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli0_nc1 l0 ckl0 n0a VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli0_pd1 p0a d0b VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mli0_pc1 l0 CK p0a VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mli0_nd2 n0b d0b VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli0_nc2 l0 ckl0 n0b VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli0_pd2 p0b d0b VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mli0_pc2 l0 CK p0b VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+* latch 0 keeper: l0 = !l0b while CK=1 (weak)
+Mlk0_nc k0n CK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+Mlk0_nd l0 l0b k0n VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+Mlk0_pc k0p ckl0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+Mlk0_pd l0 l0b k0p VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+* latch 0 output inverter l0 -> l0b (= !D0), drives the mux
+Mlf0_n l0b l0 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+Mlf0_p l0b l0 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+* clock splitter: CKB = !CK; CKD = CK through two always-on transmission gates
+Mckb_n CKB CK VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+Mckb_p CKB CK VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2 m=1
+Mckd_n1 CKD VDD CK VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mckd_p1 CKD VSS CK VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mckd_n2 CKD VDD CK VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mckd_p2 CKD VSS CK VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+* mux: l0b -> yn while CK=1, l1b -> yn while CK=0
+Mtg0_n yn CKD l0b VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mtg0_p yn CKB l0b VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mtg1_n yn CKB l1b VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mtg1_p yn CKD l1b VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+* output inverter yn -> Y (the drive)
+Modrv_n Y yn VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
+Modrv_p Y yn VDD VDD sg13_lv_pmos w=2.70u l=0.13u ng=3 m=1
+* latch 1 output inverter l1 -> l1b (= !D1)
+Mlf1_n l1b l1 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+Mlf1_p l1b l1 VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+* latch 1 keeper: l1 = !l1b while CK=0 (weak)
+Mlk1_nc k1n ckl1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+Mlk1_nd l1 l1b k1n VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+Mlk1_pc k1p CK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+Mlk1_pd l1 l1b k1p VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+* latch 1 input, two parallel stages: l1 = !d1b = D1 while CK=1 (NMOS clock CK, PMOS clock ckl1)
+Mli1_nd1 n1a d1b VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli1_nc1 l1 CK n1a VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli1_pd1 p1a d1b VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mli1_pc1 l1 ckl1 p1a VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mli1_nd2 n1b d1b VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli1_nc2 l1 CK n1b VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+Mli1_pd2 p1b d1b VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+Mli1_pc2 l1 ckl1 p1b VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 .ENDS

@@ -13,7 +13,7 @@ from typing import Callable
 from flintmux.errors import FlowError
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tristate import tristate
-from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
+from flintmux.layout.generators.mux import SERMUX_X2, mux2tg, mux2ti, sermux
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.template import ROOT
 
@@ -96,7 +96,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg, dict(nf=d), ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (2, 4)],
-    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(), ("D0", "D1", "CK"), ("Y",),
+    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(sizes=SERMUX_X2 if d == 2 else {}), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],

@@ -248,17 +248,18 @@ def render(spec: CellSpec) -> str:
     leak = {c: float(L.cell(libs[c], name).attrs.get("cell_leakage_power", "nan")) for c, _ in CORNERS}
     lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
               f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
-    eye = spec.folder / "eye_limits.toml"
+    eye = spec.folder / "eye_claim.toml"
     if eye.is_file():
         import tomllib
         e = tomllib.loads(eye.read_text())
-        lines += [f"## Eye (PRBS7 at {e['rate_gbps']} Gb/s, extracted, bench/eye.py; claims "
-                  "enforced by make check)", "",
-                  "| corner | DDJ ps | DCD rise/fall ps | DCD slot ps | D0/D1 mismatch ps |", "|---|---|---|---|---|"]
-        for c, _ in CORNERS:
-            lines.append(f"| {c} | <= {e[c]['ddj_ps']:g} | <= {e[c]['dcd_rf_ps']:g} | "
-                         f"<= {e[c]['dcd_slot_ps']:g} | <= {e[c]['mismatch_ps']:g} |")
-        lines += ["", "Maximum rates and the kit-built serialiser comparison: reports/eye.md.", ""]
+        lines += ["## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)", "",
+                  f"- Claimed rate: {e['typ']['rate_gbps']:g} Gb/s typ, {e['slow']['rate_gbps']:g} Gb/s slow. "
+                  "`make check` (tests/test_eye.py) runs the eye bench there at both corners beside the "
+                  "kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + "
+                  "sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| "
+                  "is worse than the kit's.",
+                  "- Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; "
+                  "goal figures not met: reports/unmet.toml.", ""]
     lines += _kit_section(spec, libs["typ"], w * h)
     return "\n".join(lines).rstrip() + "\n"
 

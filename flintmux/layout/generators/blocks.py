@@ -379,17 +379,13 @@ BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux, "tgpair": tgpair, "tgon": tg
 
 # --------------------------------------------------------------- composition --
 def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
-            pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = (),
-            prefer: dict[str, tuple[int, ...]] | None = None) -> RowCell:
+            pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = ()) -> RowCell:
     """Place stages left to right and join their nets on Metal2.
 
     stages: (block kind, block params, {block pin: net}); params may hold
     ``flip``. Two neighbouring rail columns are shared (one diffusion); any
     other neighbours are a diffusion gap apart.
     pins: top-level pin -> (stage index as str, block pin) whose Metal1 bar carries the label.
-    prefer: net -> indices into m2_tracks() tried first for that net (routed before the
-    others): keeps two nets that switch against each other (a clock and its
-    complement) off neighbouring tracks.
     """
     r = _row()
     y = plan(wn, wp)
@@ -429,18 +425,15 @@ def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
             lst = nets.setdefault(net, [])
             lst.extend(b.pins[k] for k in keys if b.pins[k] not in lst)
     tracks = m2_tracks(y)
-    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]),
-             prefer={k: [tracks[i] for i in v] for k, v in (prefer or {}).items()})
+    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]))
     for pin, (idx, bp) in pins.items():
         c.label(pin, "Metal1", blocks[int(idx)].pins[bp], "OUTPUT" if pin in outputs else "INPUT")
     return c
 
 
 def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
-             n_up: int | None = None, prefer: dict[str, list[float]] | None = None) -> dict[str, float]:
-    """Join each net's bars by a horizontal Metal2 track and one Via1 per bar
-    (nets in ``prefer`` first, on their preferred tracks where they fit)."""
-    prefer = prefer or {}
+             n_up: int | None = None) -> dict[str, float]:
+    """Join each net's bars by a horizontal Metal2 track and one Via1 per bar."""
     v = R["V1.a"] / 2
     m2h = R["M2.a"] / 2
     ext = v + R["V1.c"] + 0.0                # Metal2 end beyond the outer vias (V1 enclosure)
@@ -450,14 +443,14 @@ def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
     busy: dict[float, list[tuple[float, float]]] = {t: [] for t in tracks}
     used: dict[str, float] = {}
     order = sorted((n for n in nets if len(nets[n]) > 1),
-                   key=lambda n: (n not in prefer, min(b[0] for b in nets[n]), n))
+                   key=lambda n: (min(b[0] for b in nets[n]), n))
     def reach(b, t):
         return b[1] + v + R["V1.c1"] <= t + 1e-9 and t <= b[3] - v - R["V1.c1"] + 1e-9
 
     def place(net, bars):
         xs = [snap((b[0] + b[2]) / 2) for b in bars]
         lo, hi = min(xs) - ext, max(xs) + ext
-        for t in prefer.get(net, []) + [t for t in tracks if t not in prefer.get(net, [])]:
+        for t in tracks:
             if all(reach(b, t) for b in bars) and \
                     all(hi + R["M2.b"] <= a or lo >= z + R["M2.b"] for a, z in busy[t]):
                 busy[t].append((lo, hi))

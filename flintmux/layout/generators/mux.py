@@ -6,14 +6,11 @@ mux2ti   tri-state-inverter style: S -> SB; clocked inverters on A0 (on while
 mux2tg   transmission-gate style: input inverters, a TG pair onto n, the
          output inverter; S -> SB by its own inverter. (x2, x4; the x1 cell has
          its own compact generator, generators/mux2tg.py.)
-sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a latch on
-         D0 transparent while CK=0, a latch on D1 transparent while CK=1 (each a
-         clocked inverter, an inverter and a clocked keeper), and a
-         clock-selected pair of clocked inverters onto yn, then the output
-         inverter. While CK=1 Y = D0 taken at the CK rising edge; while CK=0
-         Y = D1 taken at the falling edge. CK and its complement CKB (one
-         two-finger inverter in the middle of the row) drive every clocked stage
-         directly.
+sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a C2MOS
+         latch on D0 transparent while CK=0 and one on D1 transparent while
+         CK=1, a clock-selected transmission-gate pair fed by the latch output
+         inverters, then the output inverter. While CK=1 Y = D0 taken at the CK
+         rising edge; while CK=0 Y = D1 taken at the falling edge (see sermux).
 """
 from __future__ import annotations
 
@@ -62,43 +59,49 @@ def mux2tg(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
 # Serialiser device groups (issue 12): (fingers or parallel blocks, wn, wp per finger, um).
 # Chosen by bench/sermux_sizing.py (reports/sermux_sizing.md); the CDL repeats them.
 SERMUX_SIZES = {
-    "ckb": (1, 0.74, 1.12),    # CK -> CKB inverter
-    "ckd": (1, 0.64, 0.90),    # CK -> CKD always-on transmission gate
-    "li": (1, 0.64, 0.90),     # latch input (C2MOS)
-    "lk": (1, 0.30, 0.30),     # latch keeper (clocked, weak)
-    "lf": (1, 0.74, 1.12),     # latch output inverter (drives the mux)
-    "tg": (1, 0.64, 0.90),     # mux transmission gates
+    "ckb": (2, 0.74, 0.90),    # CK -> CKB inverter (narrow P: CKB rise matched to CKD's)
+    "ckd": (2, 0.64, 0.90),    # CK -> CKD always-on transmission gates
+    "ckl": (2, 0.74, 1.12),    # CK -> a latch's own complement clock (one per latch)
     "di": (1, 0.74, 1.12),     # D -> latch input inverter (hold margin, light D pin)
-    "odrv": (1, 0.74, 1.12),   # ynb -> Y (the drive)
+    "li": (2, 0.64, 0.90),     # latch input (C2MOS), parallel blocks
+    "lk": (1, 0.30, 0.30),     # latch keeper (clocked, weak)
+    "lf": (2, 0.74, 1.12),     # latch output inverter (drives the mux)
+    "tg": (1, 0.64, 0.90),     # mux transmission gates
+    "odrv": (2, 0.74, 0.90),   # yn -> Y, the drive (narrow P: equal rise and fall)
 }
-_PARALLEL = ("ckd", "li", "lk", "tg")      # blocks repeated side by side; the others are inverter fingers
+# drive 2: one more output finger; wins from about 40 fF (reports/eye.md)
+SERMUX_X2 = {"odrv": (3, 0.74, 0.90)}
 
 
 def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = WP):
-    """Half-rate 2:1 serialiser (D0, D1, CK -> Y), issue 12 topology.
+    """Half-rate 2:1 serialiser (D0, D1, CK -> Y; issue 12 topology), left to right:
 
-    * clock splitter: CKB = !CK (inverter), CKD = CK through an always-on
-      transmission gate, so CKB and CKD switch together;
-    * two C2MOS latches, clock devices next to the storage node: l0 = !D0
-      transparent while CK=0, l1 = !D1 while CK=1; each with an output
-      inverter (l0 -> l0b) and a weak clocked keeper;
-    * a transmission-gate pair driven by the latch output inverters onto yn
-      (l0b while CK=1, l1b while CK=0): no TG touches a storage node;
-    * yn -> ynb -> Y.
+    * D0 -> d0b (input inverter: hold margin against the clock splitter's delay,
+      and a light D pin);
+    * latch 0: ckl0 = !CK (its own clock complement), a C2MOS input stage
+      d0b -> l0 with the clock devices next to l0, transparent while CK=0, a
+      weak clocked keeper, and the output inverter l0 -> l0b (= !D0);
+    * clock splitter: CKB = !CK (inverter) and CKD = CK (always-on transmission
+      gates), matched, so each mux gate opens on both halves at once;
+    * the mux: transmission gates l0b -> yn while CK=1, l1b -> yn while CK=0
+      (driven nodes, never a storage node: no charge sharing);
+    * yn -> Y, the drive;
+    * latch 1, mirrored, transparent while CK=1.
 
-    sizes: group -> (count, wn, wp) overriding SERMUX_SIZES (see there).
+    CKB/CKD run only from the splitter to the mux beside it; the latches take CK
+    and their own complement, so no long clock pair loads the splitter.
+    sizes: group -> (count, wn, wp) overriding SERMUX_SIZES: inverter fingers, or
+    parallel blocks for ckd, li and tg (their strips at most the cell plan's).
     """
     sz = {**SERMUX_SIZES, **(sizes or {})}
     unknown = set(sz) - set(SERMUX_SIZES)
     if unknown:
         raise ValueError(f"unknown sermux size groups {sorted(unknown)}; known {sorted(SERMUX_SIZES)}")
-    for g, (n, gwn, gwp) in sz.items():
-        if n < (0 if g == "ckd" else 1):
+    for g, (n, _, _) in sz.items():
+        if n < 1:
             raise ValueError(f"{g}: count {n} must be >= 1")
-    # ckd count 0: no transmission gate, the clocked stages take CK itself
-    ckd = "CKD" if sz["ckd"][0] else "CK"
-    on_ck1 = {"EN": ckd, "ENB": "CKB"}        # clocked stage on while CK=1
-    on_ck0 = {"EN": "CKB", "ENB": ckd}        # on while CK=0
+    if sz["lk"][0] != 1:
+        raise ValueError("lk: one keeper per latch")
 
     def w(g):
         return {"wn": sz[g][1], "wp": sz[g][2]}
@@ -106,34 +109,31 @@ def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = 
     def inv(g, flip=False):
         return {"nf": sz[g][0], **w(g), "flip": flip}
 
-    nli, nck = sz["li"][0], sz["ckb"][0]
+    nli = sz["li"][0]
     li = {"clock_out": True, **w("li")}
-    # left to right: clock splitter, latch 0, mux, latch 1, output. The latch
-    # output inverters sit either side of the mux, so l0b and l1b end at its two
-    # outer columns and share one Metal2 track; CKB, CKD, l0b/l1b and yn fill the
-    # upper band.
+    # (on while CK=1, on while CK=0) for latch i: EN is the NMOS gate, ENB the PMOS gate
+    lat = {i: ({"EN": "CK", "ENB": f"ckl{i}"}, {"EN": f"ckl{i}", "ENB": "CK"}) for i in (0, 1)}
+    # flips make neighbouring rail columns (and the latch input/keeper outputs) shared
     named = [
         ("di0", ("inv", inv("di"), {"A": "D0", "Y": "d0b"})),
-        *[("li0", ("cinv", {**li, "flip": i % 2 == 0}, {"A": "d0b", "Y": "l0", **on_ck0})) for i in range(nli)],
-        ("lk0", ("cinv", {**w("lk"), "flip": nli % 2 == 0}, {"A": "l0b", "Y": "l0", **on_ck1})),
+        ("ckl0", ("inv", inv("ckl", True), {"A": "CK", "Y": "ckl0"})),
+        *[("li0", ("cinv", {**li, "flip": i % 2 == 0}, {"A": "d0b", "Y": "l0", **lat[0][1]}))
+          for i in range(nli)],
+        ("lk0", ("cinv", {**w("lk"), "flip": nli % 2 == 0}, {"A": "l0b", "Y": "l0", **lat[0][0]})),
         ("lf0", ("inv", inv("lf"), {"A": "l0", "Y": "l0b"})),
         ("ckb", ("inv", inv("ckb"), {"A": "CK", "Y": "CKB"})),
         *[("ckd", ("tgon", w("ckd"), {"A": "CK", "Y": "CKD"})) for _ in range(sz["ckd"][0])],
         *[("tg", ("tgpair", w("tg"), {"A0": "l0b", "A1": "l1b", "Y": "yn",
-                                      "N1": ckd, "P1": "CKB", "N2": "CKB", "P2": ckd}))
+                                      "N1": "CKD", "P1": "CKB", "N2": "CKB", "P2": "CKD"}))
           for _ in range(sz["tg"][0])],
         ("odrv", ("inv", inv("odrv"), {"A": "yn", "Y": "Y"})),
         ("lf1", ("inv", inv("lf", True), {"A": "l1", "Y": "l1b"})),
-        ("lk1", ("cinv", {**w("lk"), "flip": nli % 2 == 1}, {"A": "l1b", "Y": "l1", **on_ck0})),
-        *[("li1", ("cinv", {**li, "flip": i % 2 == 1}, {"A": "d1b", "Y": "l1", **on_ck1})) for i in range(nli)],
+        ("lk1", ("cinv", {**w("lk"), "flip": nli % 2 == 1}, {"A": "l1b", "Y": "l1", **lat[1][1]})),
+        *[("li1", ("cinv", {**li, "flip": i % 2 == 1}, {"A": "d1b", "Y": "l1", **lat[1][0]}))
+          for i in range(nli)],
+        ("ckl1", ("inv", inv("ckl"), {"A": "CK", "Y": "ckl1"})),
         ("di1", ("inv", inv("di", True), {"A": "D1", "Y": "d1b"})),
     ]
-    if sz["lk"][0] != 1:
-        raise ValueError("lk: one keeper per latch")
-    stages = [s for _, s in named]
     idx = {k: str(i) for i, (k, _) in enumerate(named)}
     pins = {"D0": (idx["di0"], "A"), "D1": (idx["di1"], "A"), "CK": (idx["ckb"], "A"), "Y": (idx["odrv"], "Y")}
-    # CKD and CKB switch against each other: top and bottom of each Metal2 band
-    # (blocks.m2_tracks order: upper band bottom-up, then lower band bottom-up)
-    prefer = {ckd: (3, 6), "CKB": (0, 4)}
-    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("Y",), prefer=prefer)
+    return compose(name, [st for _, st in named], wn=wn, wp=wp, pins=pins, outputs=("Y",))
