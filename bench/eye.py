@@ -645,13 +645,15 @@ def main(argv=None) -> int:
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("--markdown", type=Path, help="also write the table and max rates as markdown here")
     ap.add_argument("--cost", action="store_true",
-                    help="with --markdown: append the area / CK cap / energy table (needs the 4 Gb/s typ runs)")
+                    help="with --markdown or --collect: append the area / CK cap / energy table of the "
+                         "--cell cells and the kit references (needs their 4 Gb/s typ runs)")
     ap.add_argument("--collect", type=Path, metavar="MD",
                     help="write the tables of every stored run (build/eye/runs/*/result.json) to MD; no simulation")
     a = ap.parse_args(argv)
     if a.collect:
         a.collect.parent.mkdir(parents=True, exist_ok=True)
-        a.collect.write_text(report_tables(load_results()))
+        res = load_results()
+        a.collect.write_text(report_tables(res) + ("\n" + cost_table(res, a.cell) if a.cost else ""))
         print(f"wrote {a.collect}")
         return 0
     sers: list[Serialiser] = []

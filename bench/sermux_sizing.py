@@ -1,17 +1,20 @@
-"""Schematic sizing sweep for the half-rate serialiser (issue 12).
+"""Sizing sweep for the half-rate serialiser (issue 12).
 
-Runs the PRBS7 eye bench (bench/eye.py: same stimulus, drivers and load) on the
-hand-written CDL of a serialiser with its device groups re-sized, many sizing
-points per ngspice process (``alterparam`` + ``reset`` between runs), and
-writes the curve and the chosen sizes to reports/sermux_sizing.md.
+1. Schematic: runs the PRBS7 eye bench (bench/eye.py: same stimulus, drivers
+   and load) on the hand-written CDL with its device groups re-sized, many
+   sizing points per ngspice process (``alterparam`` + ``reset`` between runs).
+2. Layout: the generator's sizes and their one-step neighbours, each drawn,
+   Magic-extracted and run through the same bench (the wiring of the composed
+   cell is most of its load, so the final choice is made here).
+Writes both curves and the chosen sizes to reports/sermux_sizing.md.
 
 Device groups come from the CDL device names: ``M<group><index>_<role>``
 (e.g. ``Mmx0_nd`` is group ``mx``); the polarity from the model. Every NMOS of
 group g gets width ``wn_g``, every PMOS ``wp_g`` (total width over its fingers,
 as the CDL writes it); unswept groups keep the CDL value.
 
-  python -m bench.sermux_sizing --cell flintmux_sermux_1 [--report reports/sermux_sizing.md] [-j 2]
-  python -m bench.sermux_sizing --cdl X.cdl --subckt NAME --point mx=1.2/1.8,o2=2/3 --rates 8 --corners typ
+  python -m bench.sermux_sizing [--report reports/sermux_sizing.md]     (~15 min on 2 cores)
+  python -m bench.sermux_sizing --point li=1.28/1.8,odrv=2.2/2.7        (schematic points at the goal)
 """
 from __future__ import annotations
 
@@ -79,7 +82,7 @@ def parse_point(text: str) -> dict[str, float]:
 
 
 def run_points(cdl_path: Path, subckt: str, points: list[dict[str, float]], corner: str, rate: float,
-               tag: str, load_f: float = eye.LOAD_F, probe: tuple[str, ...] = ()) -> list[eye.EyeResult]:
+               tag: str, load_f: float = eye.LOAD_F) -> list[eye.EyeResult]:
     """All points in one ngspice process (alterparam + reset), then eye.analyse on each."""
     wd = WORK / tag
     if wd.exists():
@@ -99,10 +102,7 @@ def run_points(cdl_path: Path, subckt: str, points: list[dict[str, float]], corn
             raise ValueError(f"sizing point sets {', '.join(sorted(unknown))}: not a device group of {cdl_path}")
         # alterparam persists across reset: set every parameter at every point
         ctl += [f"alterparam {k}={p.get(k, float(v)):g}" for k, v in defaults.items()]
-        ctl += ["reset", "run", f"wrdata wave{i}.txt v(y) v(ck) v(d0) v(d1)"]
-        if probe:      # inner nodes of the cell, for looking at one point
-            ctl.append(f"wrdata probe{i}.txt " + " ".join(f"v(xdut.{n})" for n in probe))
-        ctl.append("destroy all")
+        ctl += ["reset", "run", f"wrdata wave{i}.txt v(y) v(ck) v(d0) v(d1)", "destroy all"]
     old = "run\nwrdata wave.txt v(y) v(ck) v(d0) v(d1) i(vdut)\n"
     if old not in text:
         raise FlowError("bench/eye.py deck changed: its control block is not the one this sweep rewrites")
@@ -122,40 +122,16 @@ def run_points(cdl_path: Path, subckt: str, points: list[dict[str, float]], corn
             raise FlowError(f"sizing point {i} of {tag} wrote no waveform (see {wd / 'ngspice.log'})")
         d = np.loadtxt(w, skiprows=1)
         res, _ = eye.analyse(d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4], meta, subckt, corner, rate)
-        res.split = jitter_split(d[:, 0], d[:, 1], meta, res.tau_ps * 1e-12)
         out.append(res)
     return out
 
 
-def jitter_split(t, y, meta, tau_s: float) -> dict[str, float]:
-    """Mean crossing offset (ps) per (slot parity, direction), and the spread (ps)
-    within each class: where the deterministic jitter comes from."""
-    vdd, ui, bits = meta["vdd"], meta["ui"], np.array(meta["bits"])
-    k0, k1 = meta["k0"], meta["k1"]
-    tc, dirn = eye.crossings(t, y, vdd / 2)
-    kc = np.rint((tc - eye.T0_S - (tau_s - ui / 2)) / ui).astype(int)
-    sel = (kc > k0) & (kc < k1)
-    tc, dirn, kc = tc[sel], dirn[sel], kc[sel]
-    ok = (bits[kc] - bits[kc - 1]) == dirn
-    tc, dirn, kc = tc[ok], dirn[ok], kc[ok]
-    off = (tc - (eye.T0_S + kc * ui)) * 1e12
-    out = {}
-    for par, pn in ((0, "ckr"), (1, "ckf")):
-        for d, dn in ((1, "rise"), (-1, "fall")):
-            m = (kc % 2 == par) & (dirn == d)
-            if m.any():
-                out[f"{pn}_{dn}"] = float(off[m].mean())
-                out[f"{pn}_{dn}_pp"] = float(np.ptp(off[m]))
-    return out
-
-
-# ------------------------------------------------------------------ search ----
+# ------------------------------------------------------- schematic points ----
 # Figure of merit: the eye width (UI) at the goal rates (8 Gb/s typ, 5 Gb/s slow),
 # less a little for deterministic jitter and for device width (area, CK load).
-GOAL = (("typ", 8.0), ("slow", 5.0))
+GOAL = (("typ", 8.0), ("slow", 5.0))          # issue 12
 DDJ_WEIGHT = 0.003      # UI of score per ps of DDJ at the goal rates
 WIDTH_WEIGHT = 0.002    # per um of total device width
-STEPS = ((0.7, ("wn", "wp")), (1.4, ("wn", "wp")), (0.8, ("wp",)), (1.25, ("wp",)))
 FIXED = ("lk",)          # the keepers stay at the minimum width: they only hold the bit
 
 
@@ -187,55 +163,6 @@ def evaluate(cdl_path: Path, subckt: str, points: list[dict], tag: str,
                                       dcd_rf=r.dcd_rf_ps, dcd_slot=r.dcd_slot_ps, mism=r.mismatch_ps,
                                       ckq=r.delay_d0_ps, err=r.bit_errors) for r in rs]))
     return out
-
-
-def _moves(base: dict[str, float], keys: list[str]) -> list[dict[str, float]]:
-    out = []
-    groups_ = sorted({k[3:] for k in keys} - set(FIXED))
-    for g in groups_:
-        for f, sel in STEPS:
-            p = dict(base)
-            for s in sel:
-                p[f"{s}_{g}"] = round(max(0.3, base[f"{s}_{g}"] * f), 2)
-            if p != base:
-                out.append(p)
-    return out
-
-
-def search(cdl_path: Path, subckt: str, rounds: int, log) -> tuple[dict, list[dict]]:
-    """Greedy coordinate search from the CDL's own sizes; returns (best, history)."""
-    g = groups(cdl_path.read_text())
-    base = {f"{s}_{k}": v[s] for k, v in g.items() for s in ("wn", "wp") if s in v}
-    keys = sorted(base)
-    best = evaluate(cdl_path, subckt, [base], "r0")[0]
-    hist = [dict(round=0, **best)]
-    log(f"start score {best['score']:.3f} {best['results']}")
-    for rnd in range(1, rounds + 1):
-        cands = evaluate(cdl_path, subckt, _moves(best["point"], keys), f"r{rnd}")
-        cands.sort(key=lambda c: -c["score"])
-        # combine the best move of each group that improves, then keep whichever is better
-        seen, combo = set(), dict(best["point"])
-        for c in cands:
-            if c["score"] <= best["score"]:
-                break
-            changed = {k for k in keys if c["point"][k] != best["point"][k]}
-            grp = {k[3:] for k in changed}
-            if grp & seen:
-                continue
-            seen |= grp
-            combo.update({k: c["point"][k] for k in changed})
-        trial = [cands[0]]
-        if seen and combo != cands[0]["point"]:
-            trial.append(evaluate(cdl_path, subckt, [combo], f"r{rnd}c")[0])
-        top = max(trial, key=lambda c: c["score"])
-        if top["score"] <= best["score"]:
-            log(f"round {rnd}: no improvement ({cands[0]['score']:.3f} <= {best['score']:.3f}); stop")
-            break
-        best = top
-        hist.append(dict(round=rnd, **best))
-        log(f"round {rnd}: score {best['score']:.3f} width {best['width_um']:.1f} um {best['results']}")
-        log("   " + " ".join(f"{k}={v:g}" for k, v in sorted(best["point"].items())))
-    return best, hist
 
 
 # ------------------------------------------------------- layout in the loop ----
@@ -323,20 +250,129 @@ def drawable(sizes: dict) -> bool:
     return True
 
 
-def search_layout(start: dict, goal, rounds: int, log) -> tuple[dict, list[dict]]:
-    """Greedy search on the drawn, extracted cell: best single move per round."""
-    best = evaluate_layout([start], "s0", goal)[0]
-    hist = [dict(round=0, **best)]
-    log(f"start {best['score']:.3f} {json.dumps(best['point'])} {best['results']}")
-    for rnd in range(1, rounds + 1):
-        cands = evaluate_layout(layout_moves(best["point"]), f"s{rnd}", goal)
-        top = max(cands, key=lambda c: c["score"])
-        for c in sorted(cands, key=lambda c: -c["score"]):
-            log(f"  r{rnd} {c['score']:.3f} {json.dumps(c['point'])}")
-        if top["score"] <= best["score"]:
-            log(f"round {rnd}: no improvement; stop")
-            break
-        best = top
-        hist.append(dict(round=rnd, **best))
-        log(f"round {rnd}: {best['score']:.3f} {json.dumps(best['point'])} {best['results']}")
-    return best, hist
+# ------------------------------------------------------------------ report ----
+SCHEMATIC_FACTORS = (0.6, 1.6)
+LAYOUT_GOAL = (("typ", 5.0), ("slow", 3.0))
+
+
+def _row(label: str, rs: list[dict]) -> str:
+    cells = []
+    for r in rs:
+        shut = r["err"] or math.isnan(r["ddj"])
+        cells.append(f"{r['w_ui']:.2f} | " + ("- | - | -" if shut else
+                     f"{r['ddj']:.1f} | {r['dcd_rf']:+.1f} | {r['mism']:+.1f}") + f" | {r['err']}")
+    return f"| {label} | " + " | ".join(cells) + " |"
+
+
+def _header(goal) -> list[str]:
+    h = "| point | " + " | ".join(f"{c} {r:g} Gb/s: eye W UI | DDJ ps | DCD r/f ps | mismatch ps | errors"
+                                  for c, r in goal) + " |"
+    return [h, "|" + "---|" * (1 + 5 * len(goal))]
+
+
+def schematic_sweep(cdl_path: Path, subckt: str, goal=GOAL) -> list[tuple[str, dict]]:
+    """The hand CDL as written, then every group scaled by each SCHEMATIC_FACTORS (N and P together)."""
+    g = groups(cdl_path.read_text())
+    pts, labels = [{}], ["CDL as written"]
+    for k, v in sorted(g.items()):
+        if k in FIXED:
+            continue
+        for f in SCHEMATIC_FACTORS:
+            pts.append({f"wn_{k}": round(v["wn"] * f, 3), f"wp_{k}": round(v["wp"] * f, 3)})
+            labels.append(f"{k} x{f:g}")
+    res = evaluate(cdl_path, subckt, pts, "sch", goal)
+    return list(zip(labels, res))
+
+
+def layout_sweep(goal=LAYOUT_GOAL) -> list[tuple[str, dict]]:
+    """The chosen sizes (generators/mux.SERMUX_SIZES) drawn and extracted, and every
+    drawable one-step neighbour (layout_moves)."""
+    from flintmux.layout.generators.mux import SERMUX_SIZES
+    pts = [{}] + layout_moves({})
+    labels = ["chosen (SERMUX_SIZES)"]
+    for p in pts[1:]:
+        (g, (n, wn, wp)), = p.items()
+        n0, wn0, wp0 = SERMUX_SIZES[g]
+        labels.append(f"{g} {n0}->{n}" if n != n0 else f"{g} wp/finger {wp0:g}->{wp:g}")
+    res = evaluate_layout(pts, "lay", goal)
+    return list(zip(labels, res))
+
+
+def report(sch: list, lay: list, cdl_path: Path) -> str:
+    from flintmux.layout.generators.mux import SERMUX_SIZES, SERMUX_X2
+    out = ["# Serialiser sizing (issue 12)", "",
+           "Generated by `python -m bench.sermux_sizing --report reports/sermux_sizing.md` "
+           "(bench/sermux_sizing.py). Every point is a full run of the PRBS7 eye bench "
+           "(bench/eye.py: 254 measured bits, kit-inverter drivers, 10 fF + kit sg13g2_inv_2 on Y).", "",
+           "## Chosen sizes (flintmux/layout/generators/mux.py SERMUX_SIZES; the CDL repeats them)", "",
+           "| group | role | count | wn um | wp um (per finger / block) |", "|---|---|---|---|---|"]
+    roles = {"ckb": "CK -> CKB inverter", "ckd": "CK -> CKD always-on TG (parallel)",
+             "ckl": "CK -> latch clock complement (one per latch)", "di": "D -> latch input inverter",
+             "li": "C2MOS latch input (parallel stages)", "lk": "latch keeper", "lf": "latch output inverter",
+             "tg": "mux transmission-gate pair", "odrv": "output inverter (x1)"}
+    for g, (n, wn, wp) in SERMUX_SIZES.items():
+        out.append(f"| {g} | {roles.get(g, '')} | {n} | {wn:g} | {wp:g} |")
+    out += ["", "Drive 2 (`flintmux_sermux_2`): " + ", ".join(f"{g} {v}" for g, v in SERMUX_X2.items()) +
+            " (wins from about 40 fF; reports/eye.md).", "",
+            "## 1. Schematic: the hand CDL, no wiring", "",
+            f"`{cdl_path.relative_to(ROOT)}` with one device group at a time scaled by "
+            f"{' and '.join(f'x{f:g}' for f in SCHEMATIC_FACTORS)} (N and P together; widths as the CDL "
+            "writes them), all points of a goal in one ngspice process (`alterparam` + `reset`). "
+            "The keeper (lk) stays at the minimum width.", ""]
+    out += _header(GOAL)
+    out += [_row(lbl, r["results"]) for lbl, r in sch]
+    out += ["", "## 2. Drawn and Magic-extracted: the generator's sizes and their neighbours", "",
+            "Each point drawn by the generator (generators/mux.py sermux), extracted with Magic "
+            "(C parasitics), then run through the same bench at the rates the datasheet claims. "
+            "One more or one fewer finger/block per group, or the PMOS per finger 20 % narrower/wider "
+            "(inverters); neighbours that do not route on the cell's Metal2 tracks are left out.", ""]
+    out += _header(LAYOUT_GOAL)
+    out += [_row(lbl, r["results"]) for lbl, r in lay]
+    out += ["", "## Schematic against extracted", "",
+            "The schematic sweep (section 1) opens the eye at the goal rates the extracted cell does "
+            "not reach (section 2 and reports/eye.md). The gap is wiring: this cell is composed from "
+            "stage blocks (generators/blocks.py) whose nets join on full-height Metal1 bars and "
+            "horizontal Metal2 tracks, so every internal net carries several fF. Measured on an "
+            "earlier draw with probe labels: CKB and CKD 15.5 fF each when they ran the length of "
+            "the cell (3.6 fF between them), the CK pin net 24.5 fF, latch nodes 5-7 fF, against "
+            "gate loads of a few fF; dropping every extracted capacitor from that netlist "
+            "(junctions kept) gave 0.83 UI at 6 Gb/s typ and DDJ 9 ps at 4 Gb/s instead of a shut "
+            "eye. The sizing was therefore finished on the extracted layout (section 2): "
+            "per-latch clock complements so the matched CKB/CKD pair only spans splitter and mux, "
+            "input inverters for hold margin against the splitter delay, the output inverter beside "
+            "the mux. The 8 / 5 Gb/s goal needs a hand-placed layout with local Metal1 wiring "
+            "(as generators/mux2tg.py does for the plain mux): reports/unmet.toml.", ""]
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m bench.sermux_sizing", description=__doc__.split("\n")[0])
+    ap.add_argument("--cdl", type=Path, default=ROOT / "cells/flintmux_sermux_1/flintmux_sermux_1.cdl")
+    ap.add_argument("--subckt", default="flintmux_sermux_1")
+    ap.add_argument("--report", type=Path, help="write the sweep and the chosen sizes here (markdown)")
+    ap.add_argument("--point", action="append", default=[],
+                    help="instead of the sweep: evaluate these schematic points (e.g. li=1.2/1.8,odrv=2/3)")
+    a = ap.parse_args(argv)
+    try:
+        if a.point:
+            res = evaluate(a.cdl, a.subckt, [parse_point(p) for p in a.point], "cli")
+            for p, r in zip(a.point, res):
+                print(p, f"score {r['score']:.3f}", r["results"])
+            return 0
+        t = time.monotonic()
+        sch = schematic_sweep(a.cdl, a.subckt)
+        lay = layout_sweep()
+        text = report(sch, lay, a.cdl)
+    except (FlowError, ValueError) as e:
+        print(f"sermux_sizing: error: {e}", file=sys.stderr)
+        return 2
+    print(text)
+    print(f"({time.monotonic() - t:.0f} s)")
+    if a.report:
+        a.report.parent.mkdir(parents=True, exist_ok=True)
+        a.report.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

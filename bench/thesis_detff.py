@@ -435,7 +435,7 @@ def run(cells, corners, kit=True, kit_ext=True, freqs=(FREQ,), workdir: Path = W
 
 # --------------------------------------------------------------- stage probe --
 PROBE = {  # subject -> internal nodes (instance-relative) along CK -> Y, in path order
-    "flintmux_sermux_1 (cdl)": ["ckb", "e4", "e6", "yn"],
+    "flintmux_sermux_1 (cdl)": ["ckb", "ckd", "yn"],
     "kit dlhq_1 x2 + mux2_1 + inv_1 (sch)": ["xmux.sb", "xmux.net6"],
 }
 

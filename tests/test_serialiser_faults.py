@@ -44,7 +44,7 @@ def test_d0_d1_swapped_is_caught(name, gds):
 def test_latch_to_mux_node_cut_is_caught(name, gds):
     spec = CELLS[name]
     cell = spec.draw()
-    x, y = max(cell.vias["l0b"])        # rightmost l0b via: the mux leg's input
+    x, y = max(cell.vias["l0b"])        # rightmost l0b via: the mux transmission gate's input
     bad = DMG / f"{name}_cut.gds"
     remove_via(gds[name], name, bad, x, y)
     assert _sim_fails(spec, bad, f"{name}_cut"), "cut latch-to-mux node passed the Verilog comparison"
