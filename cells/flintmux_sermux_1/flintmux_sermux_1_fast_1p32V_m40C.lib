@@ -56,38 +56,38 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 48.9888;
-    cell_leakage_power : 1116;
+    area : 107.0496;
+    cell_leakage_power : 1768;
     leakage_power () {
-      value : 1381;
+      value : 2208;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 986.3;
+      value : 1522;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 1283;
+      value : 2096;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 879.9;
+      value : 1621;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 1275;
+      value : 2108;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 886;
+      value : 1307;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 1319;
+      value : 1937;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 922.2;
+      value : 1346;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.08229, 0.09389, 0.1254, 0.1974, 0.3549", \
-            "0.1044, 0.1159, 0.1474, 0.2196, 0.3773", \
-            "0.154, 0.167, 0.2005, 0.2737, 0.4322", \
-            "0.2567, 0.2744, 0.3165, 0.3937, 0.5527", \
-            "0.3363, 0.3573, 0.4084, 0.4939, 0.6562" \
+            "0.07042, 0.07822, 0.09953, 0.1456, 0.2436", \
+            "0.1017, 0.1095, 0.1308, 0.1769, 0.2754", \
+            "0.1613, 0.1716, 0.1968, 0.2445, 0.3434", \
+            "0.2653, 0.2797, 0.3171, 0.3767, 0.477", \
+            "0.3424, 0.3589, 0.4041, 0.4783, 0.5875" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02218, 0.03165, 0.06683, 0.1664, 0.396", \
-            "0.02225, 0.03179, 0.06709, 0.1666, 0.3961", \
-            "0.02824, 0.03767, 0.07104, 0.1683, 0.3969", \
-            "0.0468, 0.05765, 0.08862, 0.1768, 0.4005", \
-            "0.06415, 0.07653, 0.1101, 0.1923, 0.4092" \
+            "0.01838, 0.02451, 0.04625, 0.1068, 0.248", \
+            "0.0191, 0.02521, 0.04683, 0.1071, 0.2482", \
+            "0.0314, 0.03751, 0.05607, 0.1115, 0.2496", \
+            "0.0585, 0.06679, 0.08922, 0.1343, 0.2584", \
+            "0.08146, 0.09103, 0.1187, 0.1667, 0.2779" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1296, 0.1418, 0.1725, 0.2361, 0.3694", \
-            "0.1589, 0.1709, 0.2018, 0.2654, 0.3978", \
-            "0.2099, 0.2219, 0.2527, 0.3163, 0.45", \
-            "0.3097, 0.3218, 0.353, 0.4169, 0.5504", \
-            "0.3874, 0.4001, 0.4321, 0.4966, 0.6302" \
+            "0.07993, 0.0873, 0.106, 0.1414, 0.2097", \
+            "0.1096, 0.117, 0.1358, 0.1715, 0.2408", \
+            "0.1557, 0.163, 0.1815, 0.2167, 0.2843", \
+            "0.2299, 0.2375, 0.2569, 0.2929, 0.3622", \
+            "0.2771, 0.2854, 0.3061, 0.3434, 0.4141" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02401, 0.03271, 0.06145, 0.1384, 0.3186", \
-            "0.02406, 0.03278, 0.06165, 0.1387, 0.3187", \
-            "0.02401, 0.03272, 0.06128, 0.1384, 0.319", \
-            "0.02532, 0.03396, 0.06231, 0.1387, 0.3185", \
-            "0.02759, 0.03617, 0.06419, 0.1397, 0.3189" \
+            "0.01923, 0.0241, 0.03944, 0.07759, 0.1657", \
+            "0.01924, 0.02419, 0.03965, 0.07782, 0.166", \
+            "0.01925, 0.02407, 0.03914, 0.0766, 0.1643", \
+            "0.02227, 0.02696, 0.04166, 0.07899, 0.1666", \
+            "0.02679, 0.03137, 0.04555, 0.08198, 0.1705" \
           );
         }
       }
@@ -152,44 +152,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1177, 0.1293, 0.1606, 0.2326, 0.3904", \
-            "0.147, 0.1584, 0.1899, 0.2619, 0.4196", \
-            "0.1955, 0.2069, 0.2384, 0.3104, 0.4693", \
-            "0.2765, 0.2883, 0.3202, 0.3925, 0.551", \
-            "0.3285, 0.341, 0.3736, 0.4462, 0.6047" \
+            "0.08214, 0.08985, 0.1108, 0.1566, 0.2547", \
+            "0.1129, 0.1206, 0.1417, 0.1878, 0.2866", \
+            "0.1636, 0.1714, 0.1924, 0.2378, 0.3358", \
+            "0.2512, 0.2597, 0.2816, 0.3279, 0.4265", \
+            "0.3173, 0.3266, 0.35, 0.3971, 0.4969" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02182, 0.03141, 0.06679, 0.1664, 0.396", \
-            "0.02186, 0.03153, 0.06686, 0.1666, 0.3965", \
-            "0.0222, 0.03179, 0.06684, 0.1663, 0.3965", \
-            "0.02392, 0.03333, 0.06799, 0.1667, 0.3963", \
-            "0.02635, 0.03564, 0.0695, 0.1673, 0.3963" \
+            "0.01852, 0.02462, 0.04628, 0.1067, 0.2479", \
+            "0.01864, 0.02481, 0.04651, 0.107, 0.2483", \
+            "0.01918, 0.02521, 0.04642, 0.106, 0.2475", \
+            "0.02272, 0.02867, 0.049, 0.1079, 0.2483", \
+            "0.02699, 0.03305, 0.05249, 0.1102, 0.2512" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0984, 0.1106, 0.1415, 0.2049, 0.3378", \
-            "0.1186, 0.1306, 0.1615, 0.2253, 0.3587", \
-            "0.1655, 0.1788, 0.212, 0.2776, 0.4115", \
-            "0.262, 0.279, 0.3199, 0.3915, 0.5276", \
-            "0.335, 0.3549, 0.4034, 0.4836, 0.6251" \
+            "0.07696, 0.08434, 0.1031, 0.1385, 0.2067", \
+            "0.1074, 0.1147, 0.1334, 0.1689, 0.2375", \
+            "0.1671, 0.1762, 0.1985, 0.2369, 0.3072", \
+            "0.2685, 0.2809, 0.3125, 0.3625, 0.4381", \
+            "0.3415, 0.3554, 0.393, 0.4546, 0.5411" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02421, 0.03283, 0.06147, 0.1384, 0.3187", \
-            "0.02419, 0.03293, 0.06166, 0.1387, 0.319", \
-            "0.02989, 0.0386, 0.06647, 0.1415, 0.3196", \
-            "0.04723, 0.05678, 0.084, 0.1536, 0.3261", \
-            "0.06392, 0.07454, 0.1037, 0.1705, 0.3378" \
+            "0.019, 0.02386, 0.03919, 0.07745, 0.1656", \
+            "0.01922, 0.02419, 0.03952, 0.07782, 0.166", \
+            "0.03075, 0.03552, 0.04935, 0.08433, 0.1689", \
+            "0.05649, 0.06274, 0.07947, 0.1104, 0.1839", \
+            "0.07966, 0.08644, 0.1064, 0.141, 0.2086" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03785, 0.03805, 0.03862, 0.03823, 0.03968", \
-            "0.03604, 0.03613, 0.03648, 0.03686, 0.03866", \
-            "0.03932, 0.03933, 0.03966, 0.04004, 0.04019", \
-            "0.06321, 0.06223, 0.06283, 0.06312, 0.0633", \
-            "0.09915, 0.09876, 0.09869, 0.09855, 0.09867" \
+            "0.0484, 0.04856, 0.04912, 0.04996, 0.04952", \
+            "0.04793, 0.048, 0.04848, 0.04889, 0.05028", \
+            "0.06173, 0.06157, 0.06159, 0.06206, 0.06246", \
+            "0.1333, 0.1327, 0.1319, 0.1318, 0.132", \
+            "0.2358, 0.2348, 0.2332, 0.233, 0.2327" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03654, 0.03677, 0.03733, 0.03697, 0.03797", \
-            "0.03469, 0.03476, 0.03517, 0.03564, 0.03646", \
-            "0.03809, 0.03807, 0.03844, 0.03885, 0.03892", \
-            "0.06215, 0.06114, 0.06175, 0.0621, 0.06242", \
-            "0.09813, 0.09768, 0.09759, 0.09754, 0.09765" \
+            "0.05809, 0.05819, 0.05873, 0.05938, 0.059", \
+            "0.05753, 0.05756, 0.05815, 0.05871, 0.06014", \
+            "0.0713, 0.07104, 0.07108, 0.07159, 0.07201", \
+            "0.1426, 0.142, 0.141, 0.1409, 0.1411", \
+            "0.2451, 0.244, 0.2422, 0.2418, 0.2415" \
           );
         }
       }
@@ -222,11 +222,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003774;
-      rise_capacitance : 0.00377;
-      rise_capacitance_range (0.002872, 0.004645);
-      fall_capacitance : 0.003779;
-      fall_capacitance_range (0.002851, 0.004645);
+      capacitance : 0.006088;
+      rise_capacitance : 0.006088;
+      rise_capacitance_range (0.006088, 0.006088);
+      fall_capacitance : 0.006089;
+      fall_capacitance_range (0.006088, 0.006089);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -234,18 +234,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1293, 0.0933, 0.1033", \
-            "0.2273, 0.1863, 0.1903", \
-            "0.3593, 0.3143, 0.3063" \
+            "0.1345, 0.2145, 0.3065", \
+            "0.2125, 0.2965, 0.3865", \
+            "0.3225, 0.3955, 0.4815" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09827, 0.1623, 0.2783", \
-            "0.1883, 0.2283, 0.3343", \
-            "0.3113, 0.3353, 0.4633" \
+            "0.106, 0.07002, 0.06302", \
+            "0.188, 0.146, 0.139", \
+            "0.274, 0.226, 0.224" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.02974, 0.01526, 0.06126", \
-            "-0.1197, -0.06074, -0.007738", \
-            "-0.2237, -0.1567, -0.09174" \
+            "-0.07887, -0.1669, -0.2129", \
+            "-0.1569, -0.2509, -0.2929", \
+            "-0.2569, -0.3489, -0.3909" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.06077, -0.1458, -0.2638", \
-            "-0.1328, -0.2058, -0.3198", \
-            "-0.2158, -0.3018, -0.4478" \
+            "-0.0556, -0.0336, -0.001598", \
+            "-0.1386, -0.1106, -0.0836", \
+            "-0.2166, -0.1836, -0.1616" \
           );
         }
       }
@@ -275,11 +275,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003756;
-      rise_capacitance_range (0.002869, 0.004642);
-      fall_capacitance : 0.003807;
-      fall_capacitance_range (0.002971, 0.004643);
+      capacitance : 0.006087;
+      rise_capacitance : 0.006087;
+      rise_capacitance_range (0.006087, 0.006087);
+      fall_capacitance : 0.006087;
+      fall_capacitance_range (0.006087, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -287,18 +287,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08404, 0.15, 0.272", \
-            "0.174, 0.216, 0.328", \
-            "0.299, 0.323, 0.455" \
+            "0.1112, 0.0792, 0.0732", \
+            "0.1952, 0.1602, 0.1592", \
+            "0.3052, 0.2602, 0.2612" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1306, 0.1066, 0.1136", \
-            "0.2226, 0.1926, 0.1996", \
-            "0.3526, 0.3166, 0.3096" \
+            "0.1151, 0.1991, 0.3051", \
+            "0.1991, 0.2791, 0.3811", \
+            "0.2871, 0.3631, 0.4611" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05172, -0.1377, -0.2597", \
-            "-0.1277, -0.1957, -0.3137", \
-            "-0.2137, -0.2927, -0.4407" \
+            "-0.06077, -0.04677, -0.03277", \
+            "-0.1468, -0.1298, -0.1218", \
+            "-0.2488, -0.2238, -0.2238" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03232, 0.006676, 0.03468", \
-            "-0.1143, -0.06732, -0.03332", \
-            "-0.2083, -0.1573, -0.1173" \
+            "-0.08016, -0.1602, -0.1962", \
+            "-0.1582, -0.2402, -0.2722", \
+            "-0.2402, -0.3202, -0.3502" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03368;
-      rise_capacitance : 0.03375;
-      rise_capacitance_range (0.03289, 0.03468);
-      fall_capacitance : 0.03362;
-      fall_capacitance_range (0.03289, 0.03454);
+      capacitance : 0.07467;
+      rise_capacitance : 0.07474;
+      rise_capacitance_range (0.0712, 0.07782);
+      fall_capacitance : 0.0746;
+      fall_capacitance_range (0.0714, 0.07778);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,38 +56,38 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 48.9888;
-    cell_leakage_power : 2588;
+    area : 107.0496;
+    cell_leakage_power : 5588;
     leakage_power () {
-      value : 1951;
+      value : 4339;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 2617;
+      value : 5782;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2516;
+      value : 5128;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 2842;
+      value : 6439;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 2177;
+      value : 4989;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 3181;
+      value : 6566;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 2376;
+      value : 5008;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 3041;
+      value : 6453;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1915, 0.2224, 0.2967, 0.4724, 0.862", \
-            "0.2258, 0.2525, 0.3274, 0.5038, 0.8933", \
-            "0.3079, 0.3344, 0.4091, 0.5857, 0.9756", \
-            "0.538, 0.5722, 0.6558, 0.8351, 1.226", \
-            "0.7261, 0.7695, 0.867, 1.051, 1.441" \
+            "0.1721, 0.1905, 0.2403, 0.3515, 0.5924", \
+            "0.2035, 0.2216, 0.2715, 0.3828, 0.6236", \
+            "0.3099, 0.3282, 0.3782, 0.4897, 0.7317", \
+            "0.5639, 0.5935, 0.6602, 0.7778, 1.02", \
+            "0.7513, 0.7898, 0.8781, 1.012, 1.254" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05111, 0.07324, 0.1587, 0.4008, 0.9558", \
-            "0.05124, 0.07343, 0.159, 0.4011, 0.9558", \
-            "0.05215, 0.07411, 0.1595, 0.4013, 0.9559", \
-            "0.07888, 0.09939, 0.1756, 0.4075, 0.9581", \
-            "0.1095, 0.1316, 0.2011, 0.418, 0.9624" \
+            "0.04228, 0.05641, 0.1086, 0.2559, 0.5978", \
+            "0.04278, 0.05681, 0.109, 0.2565, 0.5982", \
+            "0.046, 0.05937, 0.1104, 0.2568, 0.5983", \
+            "0.09331, 0.1067, 0.1459, 0.2723, 0.6037", \
+            "0.1368, 0.1542, 0.1961, 0.302, 0.6135" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.3153, 0.3464, 0.4203, 0.5773, 0.9109", \
-            "0.3485, 0.3775, 0.4525, 0.6109, 0.9441", \
-            "0.4435, 0.4724, 0.5474, 0.7053, 1.038", \
-            "0.6575, 0.6863, 0.7609, 0.9177, 1.25", \
-            "0.8257, 0.8548, 0.9298, 1.087, 1.419" \
+            "0.1947, 0.2126, 0.2576, 0.3438, 0.5132", \
+            "0.2288, 0.2467, 0.2918, 0.378, 0.5468", \
+            "0.3206, 0.3386, 0.3839, 0.471, 0.6417", \
+            "0.5039, 0.5218, 0.5669, 0.6532, 0.8217", \
+            "0.6348, 0.6534, 0.6995, 0.7869, 0.9568" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0584, 0.07882, 0.1478, 0.3349, 0.7727", \
-            "0.05854, 0.07903, 0.1482, 0.3352, 0.7729", \
-            "0.05857, 0.07897, 0.148, 0.3354, 0.773", \
-            "0.0588, 0.07921, 0.1478, 0.3338, 0.772", \
-            "0.0604, 0.08064, 0.1491, 0.3351, 0.7713" \
+            "0.04681, 0.05816, 0.0946, 0.1868, 0.4009", \
+            "0.04701, 0.05838, 0.09483, 0.1873, 0.4012", \
+            "0.04676, 0.05833, 0.09498, 0.1874, 0.4012", \
+            "0.04811, 0.05931, 0.09501, 0.1857, 0.396", \
+            "0.05242, 0.06313, 0.0981, 0.1883, 0.3996" \
           );
         }
       }
@@ -152,44 +152,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2843, 0.312, 0.3858, 0.562, 0.9527", \
-            "0.3166, 0.3431, 0.4179, 0.5947, 0.9844", \
-            "0.4141, 0.4406, 0.5154, 0.6924, 1.082", \
-            "0.6218, 0.6484, 0.7231, 0.8998, 1.289", \
-            "0.7715, 0.7986, 0.8738, 1.051, 1.44" \
+            "0.1992, 0.2169, 0.266, 0.3767, 0.6178", \
+            "0.2321, 0.2499, 0.2992, 0.41, 0.6513", \
+            "0.3324, 0.3504, 0.4, 0.5116, 0.754", \
+            "0.5369, 0.5554, 0.6052, 0.7159, 0.9562", \
+            "0.6846, 0.7043, 0.7554, 0.8669, 1.108" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05041, 0.07294, 0.1587, 0.4008, 0.9554", \
-            "0.05059, 0.07313, 0.159, 0.4011, 0.9555", \
-            "0.05066, 0.07316, 0.159, 0.401, 0.9558", \
-            "0.05178, 0.07403, 0.1594, 0.4004, 0.9555", \
-            "0.05412, 0.07605, 0.1602, 0.4012, 0.9548" \
+            "0.04264, 0.05665, 0.1087, 0.256, 0.5979", \
+            "0.04267, 0.05681, 0.1088, 0.2561, 0.5983", \
+            "0.04334, 0.0573, 0.1094, 0.2564, 0.5985", \
+            "0.04656, 0.05993, 0.1103, 0.2553, 0.5956", \
+            "0.05221, 0.06484, 0.1135, 0.2573, 0.5967" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2394, 0.2698, 0.3441, 0.5005, 0.8335", \
-            "0.2674, 0.2965, 0.3716, 0.5285, 0.8614", \
-            "0.3442, 0.3731, 0.448, 0.6055, 0.9387", \
-            "0.5581, 0.5935, 0.6783, 0.8423, 1.178", \
-            "0.7268, 0.7698, 0.8673, 1.039, 1.376" \
+            "0.1878, 0.2058, 0.251, 0.3372, 0.5065", \
+            "0.2185, 0.2365, 0.2818, 0.3678, 0.5367", \
+            "0.3234, 0.3413, 0.3864, 0.4732, 0.6433", \
+            "0.5779, 0.6044, 0.6646, 0.7621, 0.937", \
+            "0.7601, 0.7937, 0.8712, 0.9857, 1.166" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05862, 0.07894, 0.1478, 0.335, 0.7727", \
-            "0.05871, 0.07908, 0.1482, 0.3354, 0.7729", \
-            "0.05904, 0.07939, 0.1485, 0.3355, 0.7729", \
-            "0.08437, 0.1042, 0.1686, 0.3475, 0.7778", \
-            "0.1136, 0.1347, 0.1959, 0.3633, 0.7856" \
+            "0.0464, 0.05772, 0.09407, 0.1863, 0.4009", \
+            "0.0467, 0.05807, 0.09456, 0.1871, 0.4011", \
+            "0.048, 0.05925, 0.0954, 0.1874, 0.4011", \
+            "0.09271, 0.1037, 0.1336, 0.2121, 0.4145", \
+            "0.1344, 0.1482, 0.181, 0.2493, 0.4332" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0244, 0.02624, 0.02601, 0.02673, 0.02972", \
-            "0.02378, 0.024, 0.02434, 0.02389, 0.02531", \
-            "0.02306, 0.02319, 0.02349, 0.02362, 0.02422", \
-            "0.02478, 0.02483, 0.02506, 0.02529, 0.0256", \
-            "0.0289, 0.02869, 0.02893, 0.02904, 0.02929" \
+            "0.03388, 0.03439, 0.03469, 0.03504, 0.03111", \
+            "0.03116, 0.03136, 0.03158, 0.03187, 0.03094", \
+            "0.03092, 0.03107, 0.03138, 0.0318, 0.03218", \
+            "0.03829, 0.03832, 0.03845, 0.03868, 0.03941", \
+            "0.05138, 0.05115, 0.05101, 0.05106, 0.0513" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02224, 0.02533, 0.02511, 0.02578, 0.02892", \
-            "0.02283, 0.02309, 0.02345, 0.02274, 0.02466", \
-            "0.02214, 0.02227, 0.0226, 0.02281, 0.02337", \
-            "0.02391, 0.02395, 0.02421, 0.02446, 0.02478", \
-            "0.02804, 0.02783, 0.02808, 0.02822, 0.02848" \
+            "0.03918, 0.04024, 0.04054, 0.04093, 0.03682", \
+            "0.03685, 0.03712, 0.03747, 0.03767, 0.03669", \
+            "0.03667, 0.03685, 0.03722, 0.03765, 0.03809", \
+            "0.04406, 0.04406, 0.0442, 0.04446, 0.04516", \
+            "0.05711, 0.05686, 0.05669, 0.05676, 0.05699" \
           );
         }
       }
@@ -222,11 +222,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003534;
-      rise_capacitance : 0.003512;
-      rise_capacitance_range (0.00271, 0.004314);
-      fall_capacitance : 0.003556;
-      fall_capacitance_range (0.002797, 0.004314);
+      capacitance : 0.005691;
+      rise_capacitance : 0.00569;
+      rise_capacitance_range (0.00569, 0.00569);
+      fall_capacitance : 0.005691;
+      fall_capacitance_range (0.005691, 0.005691);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -234,18 +234,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2948, 0.1988, 0.1458", \
-            "0.4148, 0.3208, 0.2678", \
-            "0.6788, 0.5828, 0.5218" \
+            "0.3142, 0.4022, 0.6562", \
+            "0.4482, 0.5362, 0.7862", \
+            "0.6662, 0.7522, 0.9962" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2431, 0.2991, 0.5371", \
-            "0.3571, 0.4071, 0.6051", \
-            "0.6151, 0.6271, 0.7851" \
+            "0.2573, 0.1743, 0.1233", \
+            "0.3893, 0.3063, 0.2593", \
+            "0.6033, 0.5123, 0.4633" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, 0.01042, 0.1044", \
-            "-0.1996, -0.1096, -0.003578", \
-            "-0.4196, -0.3256, -0.1936" \
+            "-0.1603, -0.3023, -0.5083", \
+            "-0.2963, -0.4343, -0.6383", \
+            "-0.5043, -0.6423, -0.8443" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.15, -0.246, -0.498", \
-            "-0.262, -0.342, -0.562", \
-            "-0.44, -0.512, -0.726" \
+            "-0.1241, -0.07712, -0.01713", \
+            "-0.2581, -0.2071, -0.1531", \
+            "-0.4561, -0.4051, -0.3591" \
           );
         }
       }
@@ -275,11 +275,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003531;
-      rise_capacitance : 0.003509;
-      rise_capacitance_range (0.002706, 0.004311);
-      fall_capacitance : 0.003553;
-      fall_capacitance_range (0.002794, 0.004312);
+      capacitance : 0.00569;
+      rise_capacitance : 0.005689;
+      rise_capacitance_range (0.005689, 0.005689);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.00569, 0.00569);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -287,18 +287,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.2692, 0.5152", \
-            "0.3172, 0.3792, 0.5852", \
-            "0.5712, 0.5952, 0.7612" \
+            "0.2715, 0.1935, 0.1495", \
+            "0.4055, 0.3275, 0.2875", \
+            "0.6295, 0.5435, 0.5015" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3142, 0.2382, 0.2002", \
-            "0.4282, 0.3502, 0.3122", \
-            "0.6882, 0.6062, 0.5602" \
+            "0.2702, 0.3742, 0.6022", \
+            "0.4042, 0.5082, 0.7322", \
+            "0.6242, 0.7222, 0.9402" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1202, -0.2302, -0.4822", \
-            "-0.2402, -0.3262, -0.5462", \
-            "-0.4342, -0.4962, -0.7102" \
+            "-0.1293, -0.0893, -0.0493", \
+            "-0.2613, -0.2243, -0.1943", \
+            "-0.4773, -0.4363, -0.4183" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08663, -0.0006289, 0.08637", \
-            "-0.2016, -0.1116, -0.01863", \
-            "-0.4016, -0.3136, -0.2046" \
+            "-0.1668, -0.2968, -0.4868", \
+            "-0.3008, -0.4288, -0.6148", \
+            "-0.5068, -0.6348, -0.8188" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03196;
-      rise_capacitance : 0.03202;
-      rise_capacitance_range (0.03118, 0.03292);
-      fall_capacitance : 0.0319;
-      fall_capacitance_range (0.03119, 0.03277);
+      capacitance : 0.0726;
+      rise_capacitance : 0.07309;
+      rise_capacitance_range (0.07126, 0.07491);
+      fall_capacitance : 0.07212;
+      fall_capacitance_range (0.06936, 0.07487);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,38 +56,38 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 48.9888;
-    cell_leakage_power : 545.6;
+    area : 107.0496;
+    cell_leakage_power : 969.5;
     leakage_power () {
-      value : 570;
+      value : 923.2;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 536.6;
+      value : 919.5;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 572;
+      value : 991.5;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 518;
+      value : 1044;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 551.6;
+      value : 1008;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 537.8;
+      value : 956;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 556.5;
+      value : 955.1;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 522.4;
+      value : 959;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1211, 0.1385, 0.1861, 0.2983, 0.545", \
-            "0.1477, 0.1647, 0.2125, 0.3256, 0.5743", \
-            "0.2168, 0.2349, 0.2838, 0.397, 0.6459", \
-            "0.3734, 0.3983, 0.4563, 0.5721, 0.8214", \
-            "0.4953, 0.5262, 0.5964, 0.7182, 0.9674" \
+            "0.1067, 0.1182, 0.1501, 0.2215, 0.3756", \
+            "0.1393, 0.1508, 0.1827, 0.2542, 0.4087", \
+            "0.2266, 0.2402, 0.2743, 0.3462, 0.5011", \
+            "0.3913, 0.4128, 0.4634, 0.544, 0.6987", \
+            "0.5105, 0.5366, 0.6017, 0.6997, 0.8573" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03218, 0.04658, 0.1019, 0.2585, 0.6173", \
-            "0.03234, 0.04672, 0.102, 0.2587, 0.6176", \
-            "0.03683, 0.05079, 0.1043, 0.2591, 0.6178", \
-            "0.06001, 0.07438, 0.1212, 0.2662, 0.6207", \
-            "0.08218, 0.0991, 0.1448, 0.2775, 0.6243" \
+            "0.02671, 0.03587, 0.06969, 0.1651, 0.3863", \
+            "0.02711, 0.03627, 0.07014, 0.1654, 0.3866", \
+            "0.03738, 0.04543, 0.07544, 0.1668, 0.3868", \
+            "0.07417, 0.08499, 0.1124, 0.1857, 0.3936", \
+            "0.1054, 0.1187, 0.1527, 0.2177, 0.4052" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.199, 0.2178, 0.2639, 0.3591, 0.5581", \
-            "0.2312, 0.2494, 0.2961, 0.3918, 0.5905", \
-            "0.3046, 0.3229, 0.3694, 0.4651, 0.6653", \
-            "0.4509, 0.4691, 0.5156, 0.611, 0.8103", \
-            "0.5639, 0.5825, 0.6296, 0.7255, 0.925" \
+            "0.1225, 0.1338, 0.162, 0.2152, 0.3173", \
+            "0.156, 0.1674, 0.1957, 0.2489, 0.3517", \
+            "0.2249, 0.236, 0.2637, 0.3163, 0.4195", \
+            "0.3431, 0.3545, 0.383, 0.4365, 0.5391", \
+            "0.4244, 0.4366, 0.4664, 0.5209, 0.6246" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03658, 0.04926, 0.09131, 0.2035, 0.4667", \
-            "0.03664, 0.04935, 0.0915, 0.2038, 0.4667", \
-            "0.03683, 0.04948, 0.09149, 0.2039, 0.4667", \
-            "0.03724, 0.04987, 0.09164, 0.2037, 0.4654", \
-            "0.03927, 0.05171, 0.09313, 0.2041, 0.4665" \
+            "0.02948, 0.03663, 0.05908, 0.1148, 0.2433", \
+            "0.02964, 0.03684, 0.0593, 0.1153, 0.2434", \
+            "0.02896, 0.03599, 0.05798, 0.114, 0.2434", \
+            "0.03136, 0.03834, 0.06025, 0.1151, 0.2421", \
+            "0.03593, 0.04262, 0.06357, 0.1174, 0.2446" \
           );
         }
       }
@@ -152,44 +152,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1775, 0.1948, 0.2422, 0.3546, 0.6026", \
-            "0.2093, 0.2262, 0.2741, 0.3873, 0.6366", \
-            "0.2845, 0.3015, 0.3493, 0.4624, 0.7113", \
-            "0.4186, 0.4358, 0.4837, 0.5967, 0.8454", \
-            "0.5117, 0.5295, 0.5781, 0.6911, 0.9401" \
+            "0.1248, 0.1362, 0.1677, 0.2386, 0.3935", \
+            "0.1581, 0.1695, 0.2011, 0.2722, 0.4268", \
+            "0.2348, 0.2462, 0.2775, 0.3485, 0.504", \
+            "0.3682, 0.3805, 0.4128, 0.4839, 0.6382", \
+            "0.4668, 0.4802, 0.5139, 0.5858, 0.7408" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03173, 0.04631, 0.1019, 0.2585, 0.6173", \
-            "0.03181, 0.04641, 0.102, 0.2588, 0.6177", \
-            "0.03216, 0.04682, 0.1022, 0.2586, 0.6176", \
-            "0.03353, 0.04791, 0.1027, 0.2587, 0.6171", \
-            "0.03612, 0.05011, 0.104, 0.2591, 0.6173" \
+            "0.02693, 0.03604, 0.06976, 0.1651, 0.3864", \
+            "0.02705, 0.03619, 0.06986, 0.1653, 0.3867", \
+            "0.02749, 0.03635, 0.06967, 0.1651, 0.3867", \
+            "0.03127, 0.03978, 0.07192, 0.1654, 0.3851", \
+            "0.03652, 0.04484, 0.07526, 0.1673, 0.3871" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.153, 0.1717, 0.218, 0.3129, 0.5109", \
-            "0.1768, 0.1951, 0.2417, 0.3371, 0.5367", \
-            "0.2421, 0.2613, 0.309, 0.405, 0.6049", \
-            "0.3884, 0.413, 0.4701, 0.573, 0.7753", \
-            "0.5013, 0.5309, 0.5983, 0.7097, 0.9143" \
+            "0.1184, 0.1297, 0.1581, 0.2111, 0.3137", \
+            "0.1503, 0.1617, 0.19, 0.2431, 0.3452", \
+            "0.2381, 0.2507, 0.2812, 0.3356, 0.4386", \
+            "0.4014, 0.4201, 0.4642, 0.5311, 0.6395", \
+            "0.5175, 0.5399, 0.5951, 0.6775, 0.7947" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03675, 0.04937, 0.09129, 0.2035, 0.4667", \
-            "0.03682, 0.04947, 0.09155, 0.2036, 0.4668", \
-            "0.04072, 0.05319, 0.0938, 0.2047, 0.4668", \
-            "0.06215, 0.0753, 0.1139, 0.2178, 0.4738", \
-            "0.08345, 0.0982, 0.137, 0.2339, 0.4806" \
+            "0.02914, 0.03628, 0.05872, 0.1146, 0.2432", \
+            "0.02932, 0.03652, 0.05907, 0.1149, 0.2436", \
+            "0.03778, 0.04437, 0.0646, 0.1171, 0.2443", \
+            "0.07279, 0.08111, 0.1017, 0.1457, 0.2602", \
+            "0.1024, 0.1126, 0.138, 0.1805, 0.2814" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03119, 0.03162, 0.0321, 0.0316, 0.03045", \
-            "0.02926, 0.02941, 0.02951, 0.02984, 0.03095", \
-            "0.02917, 0.02929, 0.02964, 0.03, 0.03055", \
-            "0.03547, 0.03551, 0.03564, 0.03592, 0.03634", \
-            "0.04648, 0.04674, 0.04667, 0.04677, 0.04689" \
+            "0.04107, 0.04099, 0.04162, 0.0418, 0.04387", \
+            "0.03795, 0.0381, 0.03859, 0.03923, 0.03961", \
+            "0.0407, 0.04075, 0.04104, 0.04142, 0.04184", \
+            "0.06226, 0.06204, 0.06201, 0.06223, 0.0626", \
+            "0.09636, 0.09503, 0.09683, 0.09472, 0.09513" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02996, 0.03053, 0.03104, 0.03056, 0.02841", \
-            "0.02811, 0.02824, 0.0284, 0.02866, 0.02959", \
-            "0.02807, 0.0282, 0.02858, 0.02896, 0.02952", \
-            "0.03445, 0.03449, 0.03465, 0.03497, 0.03536", \
-            "0.04554, 0.04576, 0.04571, 0.04586, 0.046" \
+            "0.0484, 0.04858, 0.0491, 0.04937, 0.05098", \
+            "0.04541, 0.04561, 0.04623, 0.04678, 0.04738", \
+            "0.04819, 0.04824, 0.0486, 0.049, 0.04934", \
+            "0.06975, 0.06949, 0.06943, 0.0697, 0.07006", \
+            "0.1038, 0.1024, 0.1041, 0.102, 0.1024" \
           );
         }
       }
@@ -222,11 +222,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003544;
-      rise_capacitance : 0.003408;
-      rise_capacitance_range (0.001854, 0.004473);
-      fall_capacitance : 0.003679;
-      fall_capacitance_range (0.002763, 0.004474);
+      capacitance : 0.005882;
+      rise_capacitance : 0.005882;
+      rise_capacitance_range (0.005882, 0.005882);
+      fall_capacitance : 0.005883;
+      fall_capacitance_range (0.005883, 0.005883);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -234,18 +234,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1965, 0.1225, 0.1165", \
-            "0.3145, 0.2365, 0.2245", \
-            "0.5045, 0.4225, 0.4005" \
+            "0.1991, 0.2931, 0.4611", \
+            "0.3091, 0.4031, 0.5671", \
+            "0.4611, 0.5491, 0.7091" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1539, 0.2219, 0.3929", \
-            "0.2629, 0.3089, 0.4509", \
-            "0.4409, 0.4569, 0.5909" \
+            "0.159, 0.103, 0.07504", \
+            "0.268, 0.209, 0.187", \
+            "0.41, 0.343, 0.319" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04525, 0.02075, 0.08375", \
-            "-0.1553, -0.07925, -0.005254", \
-            "-0.3093, -0.2273, -0.1333" \
+            "-0.1086, -0.2306, -0.3566", \
+            "-0.2166, -0.3386, -0.4626", \
+            "-0.3606, -0.4786, -0.6006" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09568, -0.1917, -0.3717", \
-            "-0.1937, -0.2677, -0.4277", \
-            "-0.3137, -0.3897, -0.5597" \
+            "-0.08146, -0.04746, -0.005457", \
+            "-0.1935, -0.1555, -0.1185", \
+            "-0.3215, -0.2795, -0.2505" \
           );
         }
       }
@@ -275,11 +275,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003627;
-      rise_capacitance_range (0.002782, 0.004471);
-      fall_capacitance : 0.003673;
-      fall_capacitance_range (0.002874, 0.004471);
+      capacitance : 0.005881;
+      rise_capacitance : 0.005881;
+      rise_capacitance_range (0.005881, 0.005881);
+      fall_capacitance : 0.005882;
+      fall_capacitance_range (0.005882, 0.005882);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -287,18 +287,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1215, 0.1995, 0.3755", \
-            "0.2355, 0.2845, 0.4305", \
-            "0.4095, 0.4265, 0.5645" \
+            "0.172, 0.116, 0.09396", \
+            "0.282, 0.226, 0.21", \
+            "0.436, 0.372, 0.358" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1991, 0.1491, 0.1461", \
-            "0.3091, 0.2551, 0.2501", \
-            "0.4951, 0.4351, 0.4221" \
+            "0.1707, 0.2707, 0.4247", \
+            "0.2847, 0.3787, 0.5307", \
+            "0.4267, 0.5167, 0.6627" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07499, -0.177, -0.355", \
-            "-0.177, -0.252, -0.41", \
-            "-0.305, -0.372, -0.538" \
+            "-0.08792, -0.06192, -0.03592", \
+            "-0.1959, -0.1719, -0.1559", \
+            "-0.3399, -0.3139, -0.3059" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05301, 0.008988, 0.05899", \
-            "-0.157, -0.08801, -0.03001", \
-            "-0.295, -0.226, -0.157" \
+            "-0.1125, -0.2225, -0.3315", \
+            "-0.2225, -0.3285, -0.4355", \
+            "-0.3545, -0.4625, -0.5655" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03278;
-      rise_capacitance : 0.03285;
-      rise_capacitance_range (0.03199, 0.03376);
-      fall_capacitance : 0.03271;
-      fall_capacitance_range (0.032, 0.03361);
+      capacitance : 0.07345;
+      rise_capacitance : 0.07368;
+      rise_capacitance_range (0.07101, 0.07621);
+      fall_capacitance : 0.07322;
+      fall_capacitance_range (0.07024, 0.07617);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

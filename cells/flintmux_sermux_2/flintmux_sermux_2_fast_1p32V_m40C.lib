@@ -56,38 +56,38 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 48.9888;
-    cell_leakage_power : 1231;
+    area : 112.4928;
+    cell_leakage_power : 1874;
     leakage_power () {
-      value : 1535;
+      value : 2358;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1141;
+      value : 1673;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 1358;
+      value : 2157;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1034;
+      value : 1771;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 1430;
+      value : 2258;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 961.6;
+      value : 1368;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 1394;
+      value : 1998;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 997.8;
+      value : 1407;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.09351, 0.1073, 0.1414, 0.2148, 0.3726", \
-            "0.116, 0.1296, 0.1638, 0.2374, 0.3958", \
-            "0.1714, 0.1864, 0.2227, 0.2971, 0.4557", \
-            "0.2901, 0.3096, 0.3554, 0.4351, 0.5941", \
-            "0.384, 0.4065, 0.4614, 0.5505, 0.7125" \
+            "0.0805, 0.09078, 0.1185, 0.179, 0.3092", \
+            "0.1118, 0.1221, 0.1498, 0.2105, 0.3415", \
+            "0.1777, 0.1904, 0.2217, 0.2836, 0.4144", \
+            "0.2949, 0.3128, 0.3582, 0.4307, 0.5618", \
+            "0.3828, 0.4036, 0.459, 0.5477, 0.6854" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02473, 0.03493, 0.06982, 0.1677, 0.3964", \
-            "0.02482, 0.03512, 0.06999, 0.1678, 0.3969", \
-            "0.03101, 0.04108, 0.07441, 0.1696, 0.397", \
-            "0.05271, 0.0639, 0.09557, 0.1812, 0.4015", \
-            "0.07397, 0.08585, 0.1204, 0.1996, 0.4113" \
+            "0.02289, 0.03111, 0.06006, 0.141, 0.3295", \
+            "0.02337, 0.03161, 0.06058, 0.1412, 0.3298", \
+            "0.0362, 0.04398, 0.06896, 0.1445, 0.3305", \
+            "0.06799, 0.07809, 0.1052, 0.1661, 0.3378", \
+            "0.09511, 0.1067, 0.1396, 0.1995, 0.3549" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1462, 0.1609, 0.1954, 0.262, 0.3967", \
-            "0.1758, 0.1902, 0.225, 0.2916, 0.4251", \
-            "0.2272, 0.2416, 0.2761, 0.3431, 0.4778", \
-            "0.3284, 0.3428, 0.3776, 0.4446, 0.5791", \
-            "0.4085, 0.4233, 0.4588, 0.5262, 0.661" \
+            "0.09063, 0.1004, 0.1248, 0.1713, 0.2617", \
+            "0.1209, 0.1307, 0.1552, 0.202, 0.2938", \
+            "0.1682, 0.1778, 0.202, 0.2479, 0.3384", \
+            "0.244, 0.2539, 0.2786, 0.3255, 0.4169", \
+            "0.2939, 0.3045, 0.3304, 0.3782, 0.4713" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02878, 0.03836, 0.06774, 0.1436, 0.3219", \
-            "0.0288, 0.03843, 0.06789, 0.144, 0.3221", \
-            "0.02874, 0.03834, 0.06777, 0.1439, 0.3224", \
-            "0.02963, 0.03917, 0.06848, 0.1439, 0.3218", \
-            "0.03182, 0.04123, 0.0701, 0.1451, 0.3223" \
+            "0.02464, 0.0311, 0.05128, 0.102, 0.2198", \
+            "0.02475, 0.03127, 0.05149, 0.1024, 0.2202", \
+            "0.02455, 0.03097, 0.05082, 0.1007, 0.2188", \
+            "0.027, 0.03329, 0.05294, 0.1029, 0.2202", \
+            "0.03141, 0.03747, 0.05629, 0.1056, 0.2247" \
           );
         }
       }
@@ -152,44 +152,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1286, 0.1424, 0.1764, 0.2497, 0.4079", \
-            "0.1582, 0.1718, 0.206, 0.2795, 0.437", \
-            "0.2074, 0.221, 0.2552, 0.3288, 0.4881", \
-            "0.2902, 0.3041, 0.3387, 0.4124, 0.5711", \
-            "0.3446, 0.3591, 0.3945, 0.4684, 0.627" \
+            "0.091, 0.1012, 0.1286, 0.1893, 0.3198", \
+            "0.122, 0.1322, 0.1598, 0.2207, 0.3522", \
+            "0.174, 0.1842, 0.2116, 0.2716, 0.4029", \
+            "0.2637, 0.2745, 0.3027, 0.3634, 0.4945", \
+            "0.3324, 0.3441, 0.3735, 0.435, 0.5674" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02449, 0.03479, 0.06978, 0.1677, 0.3965", \
-            "0.02451, 0.03488, 0.06997, 0.1678, 0.3968", \
-            "0.02479, 0.03501, 0.06991, 0.1678, 0.3968", \
-            "0.02624, 0.03641, 0.07088, 0.168, 0.3965", \
-            "0.02868, 0.0388, 0.07256, 0.1688, 0.3969" \
+            "0.02294, 0.03112, 0.06004, 0.141, 0.3297", \
+            "0.02313, 0.03133, 0.06028, 0.1411, 0.33", \
+            "0.02351, 0.03163, 0.06004, 0.1402, 0.3295", \
+            "0.02678, 0.03469, 0.06228, 0.1417, 0.3295", \
+            "0.03124, 0.03905, 0.06541, 0.1441, 0.3324" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1154, 0.13, 0.1646, 0.2313, 0.3653", \
-            "0.1356, 0.15, 0.1848, 0.2517, 0.3863", \
-            "0.1884, 0.2038, 0.2404, 0.3086, 0.4435", \
-            "0.3014, 0.3203, 0.3649, 0.4401, 0.5777", \
-            "0.3893, 0.4108, 0.4629, 0.5472, 0.6902" \
+            "0.08959, 0.09938, 0.1238, 0.17, 0.2602", \
+            "0.1199, 0.1297, 0.1541, 0.2005, 0.2915", \
+            "0.1864, 0.198, 0.2257, 0.2747, 0.3662", \
+            "0.3039, 0.3197, 0.3588, 0.4196, 0.5158", \
+            "0.3913, 0.4093, 0.4563, 0.5305, 0.6365" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02888, 0.03841, 0.06775, 0.1437, 0.3219", \
-            "0.02894, 0.03852, 0.06789, 0.1439, 0.3224", \
-            "0.0346, 0.04396, 0.07247, 0.1464, 0.3227", \
-            "0.05544, 0.06513, 0.09311, 0.1615, 0.3311", \
-            "0.07604, 0.08613, 0.1158, 0.1812, 0.3441" \
+            "0.02461, 0.03104, 0.05126, 0.1021, 0.2199", \
+            "0.02473, 0.03129, 0.05156, 0.1024, 0.2203", \
+            "0.03664, 0.04263, 0.06066, 0.1075, 0.2218", \
+            "0.06678, 0.07453, 0.09468, 0.1345, 0.2364", \
+            "0.09317, 0.1021, 0.1262, 0.1677, 0.2597" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04375, 0.04368, 0.04407, 0.04408, 0.04375", \
-            "0.04197, 0.04188, 0.04238, 0.04316, 0.04323", \
-            "0.04547, 0.04511, 0.04544, 0.04601, 0.04621", \
-            "0.07028, 0.06929, 0.06881, 0.06887, 0.06916", \
-            "0.1075, 0.1064, 0.1049, 0.1042, 0.1044" \
+            "0.05473, 0.05497, 0.05565, 0.05625, 0.05747", \
+            "0.05416, 0.05428, 0.05482, 0.0558, 0.05609", \
+            "0.06833, 0.06794, 0.06796, 0.06854, 0.06881", \
+            "0.1411, 0.1397, 0.1383, 0.1381, 0.1384", \
+            "0.2447, 0.2427, 0.2406, 0.2391, 0.2388" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0425, 0.04223, 0.04242, 0.0426, 0.04208", \
-            "0.04069, 0.04031, 0.04076, 0.04142, 0.04039", \
-            "0.0443, 0.04363, 0.04389, 0.0445, 0.04453", \
-            "0.06928, 0.068, 0.06737, 0.06752, 0.06788", \
-            "0.1065, 0.1052, 0.1034, 0.1028, 0.1031" \
+            "0.06452, 0.06458, 0.06516, 0.06572, 0.06668", \
+            "0.06391, 0.06384, 0.06446, 0.06526, 0.06565", \
+            "0.07806, 0.0774, 0.07738, 0.07798, 0.0782", \
+            "0.1506, 0.149, 0.1473, 0.147, 0.1473", \
+            "0.2541, 0.2521, 0.2495, 0.2477, 0.2474" \
           );
         }
       }
@@ -222,11 +222,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003667;
-      rise_capacitance : 0.003525;
-      rise_capacitance_range (0.001892, 0.004645);
-      fall_capacitance : 0.003809;
-      fall_capacitance_range (0.002851, 0.004645);
+      capacitance : 0.006088;
+      rise_capacitance : 0.006088;
+      rise_capacitance_range (0.006088, 0.006088);
+      fall_capacitance : 0.006088;
+      fall_capacitance_range (0.006088, 0.006089);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -234,18 +234,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1345, 0.08747, 0.09247", \
-            "0.2225, 0.1815, 0.1805", \
-            "0.3665, 0.3075, 0.2965" \
+            "0.1306, 0.2126, 0.2966", \
+            "0.2166, 0.2946, 0.3766", \
+            "0.3206, 0.3946, 0.4726" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09697, 0.161, 0.277", \
-            "0.187, 0.227, 0.335", \
-            "0.309, 0.335, 0.463" \
+            "0.1086, 0.07061, 0.05861", \
+            "0.1866, 0.1486, 0.1406", \
+            "0.2776, 0.2276, 0.2166" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03103, 0.01497, 0.06097", \
-            "-0.119, -0.06103, -0.008031", \
-            "-0.227, -0.157, -0.09203" \
+            "-0.07499, -0.169, -0.213", \
+            "-0.161, -0.247, -0.291", \
+            "-0.252, -0.346, -0.386" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05948, -0.1455, -0.2675", \
-            "-0.1335, -0.2065, -0.3225", \
-            "-0.2055, -0.3045, -0.4505" \
+            "-0.0543, -0.0323, -0.002305", \
+            "-0.1373, -0.1113, -0.0853", \
+            "-0.2173, -0.1833, -0.1633" \
           );
         }
       }
@@ -275,11 +275,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003756;
-      rise_capacitance_range (0.002869, 0.004642);
-      fall_capacitance : 0.003807;
-      fall_capacitance_range (0.002971, 0.004643);
+      capacitance : 0.006087;
+      rise_capacitance : 0.006087;
+      rise_capacitance_range (0.006087, 0.006087);
+      fall_capacitance : 0.006087;
+      fall_capacitance_range (0.006087, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -287,18 +287,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08275, 0.1507, 0.2727", \
-            "0.1727, 0.2167, 0.3267", \
-            "0.3028, 0.3228, 0.4548" \
+            "0.1138, 0.07978, 0.07378", \
+            "0.1958, 0.1608, 0.1608", \
+            "0.3038, 0.2608, 0.2608" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1254, 0.1004, 0.1044", \
-            "0.2134, 0.1864, 0.1904", \
-            "0.3454, 0.3084, 0.3004" \
+            "0.119, 0.197, 0.273", \
+            "0.197, 0.275, 0.349", \
+            "0.291, 0.358, 0.427" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05172, -0.1377, -0.2617", \
-            "-0.1297, -0.1977, -0.3157", \
-            "-0.2157, -0.2957, -0.4437" \
+            "-0.05818, -0.04818, -0.04018", \
+            "-0.1462, -0.1312, -0.1292", \
+            "-0.2422, -0.2252, -0.2312" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03362, 0.006383, 0.03438", \
-            "-0.1156, -0.06662, -0.03262", \
-            "-0.2056, -0.1566, -0.1166" \
+            "-0.07629, -0.1603, -0.1943", \
+            "-0.1593, -0.2393, -0.2713", \
+            "-0.2363, -0.3203, -0.3463" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03394;
-      rise_capacitance : 0.034;
-      rise_capacitance_range (0.03317, 0.03505);
-      fall_capacitance : 0.03389;
-      fall_capacitance_range (0.0332, 0.03491);
+      capacitance : 0.07544;
+      rise_capacitance : 0.07539;
+      rise_capacitance_range (0.07254, 0.07824);
+      fall_capacitance : 0.07548;
+      fall_capacitance_range (0.07274, 0.0782);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,38 +56,38 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 48.9888;
-    cell_leakage_power : 2892;
+    area : 112.4928;
+    cell_leakage_power : 5846;
     leakage_power () {
-      value : 2427;
+      value : 4722;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 3092;
+      value : 6165;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2649;
+      value : 5259;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 3317;
+      value : 6822;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 2652;
+      value : 5373;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 3314;
+      value : 6697;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 2508;
+      value : 5140;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 3174;
+      value : 6585;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.201, 0.2525, 0.3323, 0.5099, 0.9005", \
-            "0.2511, 0.2831, 0.3635, 0.542, 0.9323", \
-            "0.3346, 0.3665, 0.4468, 0.6256, 1.016", \
-            "0.5882, 0.6288, 0.7193, 0.9013, 1.292", \
-            "0.8014, 0.8521, 0.9588, 1.147, 1.537" \
+            "0.1944, 0.2202, 0.2849, 0.4311, 0.7524", \
+            "0.2277, 0.2516, 0.3165, 0.4629, 0.7835", \
+            "0.3343, 0.3582, 0.4232, 0.5705, 0.8922", \
+            "0.6108, 0.647, 0.7278, 0.8791, 1.2", \
+            "0.8182, 0.8653, 0.9703, 1.135, 1.454" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05765, 0.08023, 0.1637, 0.4021, 0.9559", \
-            "0.05746, 0.08038, 0.1642, 0.4026, 0.956", \
-            "0.05767, 0.0806, 0.1645, 0.4026, 0.9558", \
-            "0.08706, 0.1087, 0.1833, 0.4102, 0.958", \
-            "0.1221, 0.146, 0.2149, 0.4249, 0.9638" \
+            "0.05296, 0.07162, 0.1411, 0.3382, 0.7945", \
+            "0.05351, 0.0722, 0.1416, 0.3387, 0.7948", \
+            "0.05563, 0.07386, 0.1426, 0.3391, 0.7951", \
+            "0.1068, 0.1234, 0.1762, 0.3517, 0.7983", \
+            "0.1568, 0.1779, 0.2296, 0.379, 0.8074" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3543, 0.3909, 0.4738, 0.6373, 0.9732", \
-            "0.3867, 0.4224, 0.5064, 0.6713, 1.007", \
-            "0.4823, 0.5179, 0.6019, 0.7663, 1.102", \
-            "0.6976, 0.7331, 0.8166, 0.9798, 1.315", \
-            "0.8678, 0.9034, 0.9872, 1.151, 1.486" \
+            "0.2213, 0.2449, 0.3035, 0.4163, 0.6421", \
+            "0.2558, 0.2795, 0.3381, 0.4508, 0.6758", \
+            "0.3494, 0.3732, 0.4323, 0.5463, 0.7723", \
+            "0.5345, 0.5581, 0.6165, 0.7293, 0.9523", \
+            "0.6672, 0.6913, 0.7505, 0.8641, 1.089" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06974, 0.09206, 0.162, 0.3462, 0.7801", \
-            "0.0699, 0.09221, 0.1624, 0.3468, 0.7802", \
-            "0.06992, 0.09224, 0.1626, 0.3466, 0.7803", \
-            "0.06993, 0.09219, 0.1622, 0.3456, 0.7797", \
-            "0.07099, 0.09312, 0.1629, 0.3463, 0.7785" \
+            "0.05993, 0.07496, 0.1228, 0.2456, 0.5321", \
+            "0.06017, 0.07517, 0.1233, 0.246, 0.5322", \
+            "0.06015, 0.07533, 0.1236, 0.2464, 0.5325", \
+            "0.06072, 0.07555, 0.123, 0.2439, 0.5272", \
+            "0.06389, 0.07838, 0.1252, 0.246, 0.5296" \
           );
         }
       }
@@ -152,44 +152,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3094, 0.3421, 0.4216, 0.5997, 0.9909", \
-            "0.3415, 0.3735, 0.4539, 0.6327, 1.023", \
-            "0.4397, 0.4717, 0.5522, 0.7312, 1.121", \
-            "0.6497, 0.6819, 0.7623, 0.9408, 1.331", \
-            "0.8021, 0.8347, 0.9155, 1.094, 1.484" \
+            "0.2204, 0.2438, 0.308, 0.4546, 0.7773", \
+            "0.2535, 0.2771, 0.3415, 0.4881, 0.81", \
+            "0.3549, 0.3787, 0.4434, 0.5913, 0.9136", \
+            "0.5625, 0.5866, 0.6513, 0.7977, 1.117", \
+            "0.7129, 0.7381, 0.8038, 0.9508, 1.272" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05678, 0.0799, 0.1637, 0.4022, 0.9556", \
-            "0.05699, 0.08008, 0.1639, 0.4027, 0.9556", \
-            "0.05698, 0.08018, 0.1639, 0.4026, 0.956", \
-            "0.05798, 0.08101, 0.1645, 0.402, 0.9556", \
-            "0.06001, 0.08274, 0.1652, 0.4025, 0.9549" \
+            "0.05324, 0.07187, 0.1412, 0.3384, 0.7947", \
+            "0.05329, 0.07205, 0.1414, 0.3385, 0.7951", \
+            "0.054, 0.07241, 0.1419, 0.3388, 0.7952", \
+            "0.05654, 0.07457, 0.1423, 0.3371, 0.7929", \
+            "0.06144, 0.07878, 0.1448, 0.3386, 0.7927" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2752, 0.3144, 0.3975, 0.5607, 0.8959", \
-            "0.306, 0.3416, 0.4256, 0.5892, 0.9244", \
-            "0.3831, 0.4187, 0.5025, 0.6665, 1.002", \
-            "0.6221, 0.6641, 0.7574, 0.9278, 1.265", \
-            "0.8181, 0.868, 0.9752, 1.155, 1.495" \
+            "0.2189, 0.2428, 0.3015, 0.4136, 0.639", \
+            "0.25, 0.2739, 0.3324, 0.4446, 0.6691", \
+            "0.3545, 0.3782, 0.4368, 0.5501, 0.7753", \
+            "0.6344, 0.6672, 0.7403, 0.8628, 1.092", \
+            "0.8407, 0.8824, 0.9754, 1.114, 1.347" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06988, 0.09215, 0.162, 0.3463, 0.7802", \
-            "0.06995, 0.09223, 0.1624, 0.3467, 0.7802", \
-            "0.07, 0.09239, 0.1627, 0.3467, 0.7803", \
-            "0.09647, 0.118, 0.1834, 0.3596, 0.7848", \
-            "0.1304, 0.153, 0.2155, 0.3805, 0.7959" \
+            "0.05991, 0.07482, 0.1227, 0.2455, 0.5323", \
+            "0.0603, 0.07528, 0.1231, 0.2464, 0.5325", \
+            "0.0608, 0.07588, 0.1239, 0.2461, 0.5325", \
+            "0.1087, 0.1221, 0.1607, 0.2685, 0.5419", \
+            "0.1575, 0.1739, 0.2129, 0.3058, 0.5609" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02696, 0.02963, 0.02952, 0.02997, 0.03333", \
-            "0.02711, 0.02741, 0.02789, 0.02878, 0.02811", \
-            "0.02643, 0.0266, 0.027, 0.02744, 0.02806", \
-            "0.02821, 0.02824, 0.02851, 0.02889, 0.02918", \
-            "0.03228, 0.03214, 0.03238, 0.03264, 0.03285" \
+            "0.0371, 0.03911, 0.03866, 0.03965, 0.03392", \
+            "0.03501, 0.03524, 0.03573, 0.03546, 0.03623", \
+            "0.03485, 0.03502, 0.0355, 0.03604, 0.03642", \
+            "0.04226, 0.04227, 0.04244, 0.04282, 0.0432", \
+            "0.05557, 0.05478, 0.05474, 0.0551, 0.05546" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02569, 0.02861, 0.02847, 0.02884, 0.03236", \
-            "0.02604, 0.02631, 0.02684, 0.02784, 0.02738", \
-            "0.02539, 0.0255, 0.02596, 0.02649, 0.02701", \
-            "0.02725, 0.0272, 0.02748, 0.02791, 0.02821", \
-            "0.03136, 0.03113, 0.03135, 0.03165, 0.03189" \
+            "0.04128, 0.04483, 0.04445, 0.04534, 0.03936", \
+            "0.04065, 0.04096, 0.04155, 0.04125, 0.04145", \
+            "0.04057, 0.04076, 0.0413, 0.04188, 0.04222", \
+            "0.04803, 0.04798, 0.04816, 0.04856, 0.04891", \
+            "0.06134, 0.06049, 0.06038, 0.06074, 0.06109" \
           );
         }
       }
@@ -222,11 +222,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003534;
-      rise_capacitance : 0.003512;
-      rise_capacitance_range (0.00271, 0.004314);
-      fall_capacitance : 0.003556;
-      fall_capacitance_range (0.002797, 0.004314);
+      capacitance : 0.005691;
+      rise_capacitance : 0.00569;
+      rise_capacitance_range (0.00569, 0.00569);
+      fall_capacitance : 0.005691;
+      fall_capacitance_range (0.005691, 0.005691);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -234,18 +234,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2909, 0.1909, 0.1189", \
-            "0.4129, 0.3149, 0.2409", \
-            "0.6749, 0.5769, 0.4949" \
+            "0.3168, 0.4068, 0.6528", \
+            "0.4508, 0.5388, 0.7828", \
+            "0.6708, 0.7568, 0.9928" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2418, 0.2978, 0.5358", \
-            "0.3558, 0.4058, 0.6058", \
-            "0.6118, 0.6258, 0.7838" \
+            "0.2547, 0.1747, 0.1237", \
+            "0.3867, 0.3047, 0.2587", \
+            "0.6027, 0.5127, 0.4627" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, 0.01042, 0.1054", \
-            "-0.2016, -0.1096, -0.002578", \
-            "-0.4236, -0.3266, -0.1956" \
+            "-0.1603, -0.3013, -0.5033", \
+            "-0.2963, -0.4313, -0.6333", \
+            "-0.5043, -0.6413, -0.8393" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.15, -0.248, -0.501", \
-            "-0.262, -0.344, -0.565", \
-            "-0.45, -0.514, -0.731" \
+            "-0.1202, -0.07325, -0.01725", \
+            "-0.2542, -0.2032, -0.1532", \
+            "-0.4522, -0.3992, -0.3592" \
           );
         }
       }
@@ -275,11 +275,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003531;
-      rise_capacitance : 0.003509;
-      rise_capacitance_range (0.002706, 0.004311);
-      fall_capacitance : 0.003553;
-      fall_capacitance_range (0.002794, 0.004312);
+      capacitance : 0.00569;
+      rise_capacitance : 0.005689;
+      rise_capacitance_range (0.005689, 0.005689);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.00569, 0.00569);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -287,18 +287,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1939, 0.2689, 0.5149", \
-            "0.3179, 0.3789, 0.5849", \
-            "0.5709, 0.5939, 0.7619" \
+            "0.2728, 0.1948, 0.1508", \
+            "0.4068, 0.3288, 0.2888", \
+            "0.6308, 0.5468, 0.5028" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3103, 0.2303, 0.1723", \
-            "0.4243, 0.3423, 0.2863", \
-            "0.6843, 0.5983, 0.5323" \
+            "0.2702, 0.3762, 0.5902", \
+            "0.4042, 0.5082, 0.7202", \
+            "0.6232, 0.7212, 0.9272" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1228, -0.2308, -0.4848", \
-            "-0.2428, -0.3288, -0.5508", \
-            "-0.4408, -0.5008, -0.7168" \
+            "-0.128, -0.087, -0.057", \
+            "-0.26, -0.221, -0.202", \
+            "-0.476, -0.433, -0.425" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08663, 0.001371, 0.08737", \
-            "-0.2016, -0.1116, -0.01763", \
-            "-0.4036, -0.3136, -0.2066" \
+            "-0.1655, -0.2955, -0.4795", \
+            "-0.2995, -0.4255, -0.6115", \
+            "-0.5055, -0.6315, -0.8135" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03229;
-      rise_capacitance : 0.03235;
-      rise_capacitance_range (0.03146, 0.0333);
-      fall_capacitance : 0.03223;
-      fall_capacitance_range (0.0315, 0.03314);
+      capacitance : 0.07345;
+      rise_capacitance : 0.07391;
+      rise_capacitance_range (0.07248, 0.07533);
+      fall_capacitance : 0.073;
+      fall_capacitance_range (0.0707, 0.07529);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,38 +56,38 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 48.9888;
-    cell_leakage_power : 605.7;
+    area : 112.4928;
+    cell_leakage_power : 1023;
     leakage_power () {
-      value : 649.6;
+      value : 993.9;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 616.1;
+      value : 990.2;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 612.7;
+      value : 1028;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 597.5;
+      value : 1114;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 631.2;
+      value : 1079;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 578.4;
+      value : 992.1;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 597.2;
+      value : 991.3;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 563;
+      value : 995.1;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.136, 0.1574, 0.2084, 0.322, 0.5693", \
-            "0.1638, 0.1841, 0.2354, 0.3497, 0.5986", \
-            "0.2373, 0.2586, 0.3106, 0.4249, 0.674", \
-            "0.4146, 0.4434, 0.5066, 0.625, 0.874", \
-            "0.5557, 0.5904, 0.6671, 0.7931, 1.042" \
+            "0.1214, 0.1366, 0.1782, 0.272, 0.4771", \
+            "0.1541, 0.1694, 0.211, 0.305, 0.5104", \
+            "0.2459, 0.2629, 0.3059, 0.4001, 0.606", \
+            "0.4286, 0.455, 0.5157, 0.6168, 0.8218", \
+            "0.5627, 0.595, 0.673, 0.7905, 0.9959" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03583, 0.05087, 0.105, 0.2594, 0.6174", \
-            "0.03597, 0.05092, 0.1053, 0.2595, 0.6176", \
-            "0.04009, 0.05451, 0.1069, 0.26, 0.6177", \
-            "0.06647, 0.082, 0.1285, 0.2696, 0.6211", \
-            "0.09289, 0.1105, 0.157, 0.2847, 0.6262" \
+            "0.03331, 0.04548, 0.09052, 0.2181, 0.5134", \
+            "0.03373, 0.04588, 0.09098, 0.2185, 0.514", \
+            "0.04313, 0.05384, 0.0946, 0.2191, 0.514", \
+            "0.08522, 0.09843, 0.133, 0.2362, 0.5193", \
+            "0.1216, 0.1376, 0.1781, 0.2662, 0.5289" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2243, 0.2474, 0.2993, 0.3992, 0.6003", \
-            "0.2569, 0.2793, 0.3318, 0.432, 0.6328", \
-            "0.3309, 0.3533, 0.4057, 0.5063, 0.7083", \
-            "0.4783, 0.5006, 0.5528, 0.6529, 0.854", \
-            "0.5934, 0.616, 0.6686, 0.769, 0.9704" \
+            "0.1396, 0.1545, 0.1913, 0.2609, 0.3967", \
+            "0.1735, 0.1885, 0.2254, 0.295, 0.4311", \
+            "0.244, 0.2587, 0.2948, 0.3645, 0.5014", \
+            "0.3634, 0.3784, 0.4153, 0.485, 0.6207", \
+            "0.4472, 0.4628, 0.5005, 0.5709, 0.7077" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04401, 0.0581, 0.101, 0.2119, 0.4722", \
-            "0.04409, 0.05819, 0.1013, 0.2124, 0.4725", \
-            "0.04419, 0.05823, 0.1014, 0.2124, 0.4725", \
-            "0.04436, 0.05841, 0.1013, 0.2115, 0.4711", \
-            "0.04586, 0.05975, 0.1022, 0.2124, 0.4717" \
+            "0.03786, 0.0473, 0.07687, 0.1509, 0.3228", \
+            "0.03809, 0.04756, 0.07714, 0.1512, 0.3229", \
+            "0.03714, 0.04633, 0.0759, 0.1509, 0.3231", \
+            "0.03909, 0.04843, 0.07754, 0.1509, 0.3206", \
+            "0.0428, 0.05178, 0.07999, 0.1528, 0.3237" \
           );
         }
       }
@@ -152,44 +152,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1928, 0.2136, 0.2645, 0.3782, 0.6263", \
-            "0.2249, 0.2451, 0.2966, 0.4112, 0.6606", \
-            "0.3011, 0.3215, 0.3729, 0.4873, 0.7366", \
-            "0.4371, 0.4576, 0.5091, 0.6233, 0.8723", \
-            "0.5328, 0.5539, 0.6061, 0.7205, 0.9695" \
+            "0.1379, 0.153, 0.1941, 0.2881, 0.494", \
+            "0.1714, 0.1865, 0.2279, 0.322, 0.5277", \
+            "0.2495, 0.2646, 0.3057, 0.4001, 0.6069", \
+            "0.3853, 0.401, 0.4427, 0.5367, 0.7422", \
+            "0.4867, 0.5035, 0.5464, 0.6409, 0.847" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03547, 0.05064, 0.105, 0.2593, 0.6173", \
-            "0.03552, 0.05078, 0.1052, 0.2596, 0.6177", \
-            "0.03605, 0.0511, 0.1052, 0.2597, 0.6177", \
-            "0.03699, 0.0519, 0.1058, 0.2594, 0.6169", \
-            "0.03945, 0.05413, 0.1072, 0.26, 0.6172" \
+            "0.03344, 0.04559, 0.09059, 0.2181, 0.5135", \
+            "0.03361, 0.04572, 0.0908, 0.2184, 0.5139", \
+            "0.03394, 0.04582, 0.09066, 0.2184, 0.5141", \
+            "0.03722, 0.04873, 0.09211, 0.218, 0.512", \
+            "0.04221, 0.05334, 0.09498, 0.2197, 0.5137" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1787, 0.2015, 0.2535, 0.3532, 0.5534", \
-            "0.2027, 0.2251, 0.2775, 0.3777, 0.5791", \
-            "0.2718, 0.2945, 0.3471, 0.4475, 0.649", \
-            "0.4401, 0.4686, 0.5317, 0.6399, 0.8443", \
-            "0.5733, 0.6066, 0.6807, 0.7981, 1.006" \
+            "0.1386, 0.1536, 0.1904, 0.2596, 0.3951", \
+            "0.1705, 0.1856, 0.2223, 0.2916, 0.4264", \
+            "0.2624, 0.2785, 0.3162, 0.3861, 0.5222", \
+            "0.4472, 0.4707, 0.5242, 0.6065, 0.7469", \
+            "0.5819, 0.6103, 0.6775, 0.776, 0.9232" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04414, 0.05817, 0.101, 0.2119, 0.4722", \
-            "0.0442, 0.05824, 0.1011, 0.2122, 0.4724", \
-            "0.04696, 0.06031, 0.1022, 0.2125, 0.4726", \
-            "0.07204, 0.08618, 0.126, 0.2287, 0.4807", \
-            "0.09791, 0.113, 0.153, 0.2483, 0.4903" \
+            "0.03782, 0.04726, 0.07679, 0.151, 0.3229", \
+            "0.03806, 0.04755, 0.0771, 0.1515, 0.3231", \
+            "0.04509, 0.05338, 0.08009, 0.1521, 0.3236", \
+            "0.08619, 0.0962, 0.1213, 0.1807, 0.3384", \
+            "0.1207, 0.133, 0.1626, 0.2167, 0.3572" \
           );
         }
       }
@@ -199,22 +199,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03534, 0.03584, 0.03629, 0.03673, 0.0372", \
-            "0.03357, 0.0338, 0.03412, 0.03467, 0.03469", \
-            "0.03356, 0.03369, 0.03412, 0.03471, 0.0352", \
-            "0.04016, 0.03999, 0.04014, 0.04053, 0.04095", \
-            "0.05201, 0.0514, 0.05114, 0.05127, 0.05149" \
+            "0.0459, 0.04608, 0.04679, 0.04683, 0.04351", \
+            "0.04285, 0.04307, 0.0438, 0.04452, 0.04319", \
+            "0.04562, 0.0457, 0.04613, 0.04681, 0.04704", \
+            "0.06748, 0.06711, 0.067, 0.06731, 0.06805", \
+            "0.1019, 0.1003, 0.09972, 0.09997, 0.1004" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03347, 0.03455, 0.03497, 0.03547, 0.03476", \
-            "0.03231, 0.03242, 0.03278, 0.03315, 0.03291", \
-            "0.03236, 0.03237, 0.03281, 0.03345, 0.03397", \
-            "0.0391, 0.03877, 0.0389, 0.03933, 0.03978", \
-            "0.05103, 0.05027, 0.04994, 0.05012, 0.05036" \
+            "0.05312, 0.05359, 0.05439, 0.05416, 0.05114", \
+            "0.05034, 0.05057, 0.05144, 0.052, 0.05151", \
+            "0.05316, 0.0532, 0.0537, 0.05434, 0.05445", \
+            "0.0751, 0.0746, 0.07441, 0.07476, 0.07545", \
+            "0.1095, 0.1078, 0.107, 0.1072, 0.1076" \
           );
         }
       }
@@ -222,11 +222,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003636;
-      rise_capacitance : 0.003653;
-      rise_capacitance_range (0.002833, 0.004473);
-      fall_capacitance : 0.003618;
-      fall_capacitance_range (0.002763, 0.004474);
+      capacitance : 0.005882;
+      rise_capacitance : 0.005882;
+      rise_capacitance_range (0.005882, 0.005882);
+      fall_capacitance : 0.005883;
+      fall_capacitance_range (0.005883, 0.005883);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -234,18 +234,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.1132, 0.09724", \
-            "0.3112, 0.2272, 0.2062", \
-            "0.4972, 0.4132, 0.3812" \
+            "0.203, 0.293, 0.455", \
+            "0.313, 0.403, 0.561", \
+            "0.465, 0.549, 0.703" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1526, 0.2206, 0.3916", \
-            "0.2616, 0.3096, 0.4506", \
-            "0.4396, 0.4556, 0.5906" \
+            "0.1577, 0.1027, 0.07374", \
+            "0.2667, 0.2087, 0.1857", \
+            "0.4107, 0.3417, 0.3187" \
           );
         }
       }
@@ -256,18 +256,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04525, 0.02075, 0.08475", \
-            "-0.1573, -0.08025, -0.005254", \
-            "-0.3113, -0.2283, -0.1343" \
+            "-0.1086, -0.2306, -0.3526", \
+            "-0.2166, -0.3366, -0.4566", \
+            "-0.3606, -0.4786, -0.5966" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09568, -0.1937, -0.3737", \
-            "-0.1937, -0.2697, -0.4297", \
-            "-0.3137, -0.3937, -0.5637" \
+            "-0.08016, -0.04616, -0.007164", \
+            "-0.1882, -0.1542, -0.1192", \
+            "-0.3182, -0.2782, -0.2532" \
           );
         }
       }
@@ -275,11 +275,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003627;
-      rise_capacitance_range (0.002782, 0.004471);
-      fall_capacitance : 0.003673;
-      fall_capacitance_range (0.002874, 0.004471);
+      capacitance : 0.005881;
+      rise_capacitance : 0.005881;
+      rise_capacitance_range (0.005881, 0.005881);
+      fall_capacitance : 0.005882;
+      fall_capacitance_range (0.005882, 0.005882);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -287,18 +287,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1215, 0.1995, 0.3755", \
-            "0.2355, 0.2845, 0.4305", \
-            "0.4095, 0.4265, 0.5645" \
+            "0.172, 0.118, 0.09596", \
+            "0.284, 0.226, 0.212", \
+            "0.438, 0.374, 0.358" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.1372, 0.1312", \
-            "0.3032, 0.2452, 0.2352", \
-            "0.4892, 0.4252, 0.4052" \
+            "0.1707, 0.2687, 0.4047", \
+            "0.2847, 0.3767, 0.5107", \
+            "0.4267, 0.5147, 0.6427" \
           );
         }
       }
@@ -309,18 +309,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, -0.1786, -0.3586", \
-            "-0.1776, -0.2546, -0.4126", \
-            "-0.3116, -0.3766, -0.5426" \
+            "-0.08663, -0.06263, -0.04463", \
+            "-0.1966, -0.1746, -0.1646", \
+            "-0.3406, -0.3146, -0.3146" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05301, 0.008988, 0.06099", \
-            "-0.157, -0.08801, -0.02801", \
-            "-0.296, -0.225, -0.157" \
+            "-0.1112, -0.2192, -0.3282", \
+            "-0.2212, -0.3272, -0.4322", \
+            "-0.3532, -0.4592, -0.5622" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03311;
-      rise_capacitance : 0.03317;
-      rise_capacitance_range (0.03228, 0.03413);
-      fall_capacitance : 0.03305;
-      fall_capacitance_range (0.0323, 0.03398);
+      capacitance : 0.07418;
+      rise_capacitance : 0.07426;
+      rise_capacitance_range (0.072, 0.07663);
+      fall_capacitance : 0.07409;
+      fall_capacitance_range (0.07158, 0.07659);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

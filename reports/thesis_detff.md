@@ -8,12 +8,12 @@ Bench: D0, D1, CK each through a kit sg13g2_inv_1; Y loaded by a kit sg13g2_inv_
 
 | circuit | corner | average current | static leakage current | clk-to-Q delay | avg. rise/fall time |
 |---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 28.0 uA | 0.44 nA | 224.6 ps | 83.5 ps |
-| flintmux_sermux_1 | slow | 24.9 uA | 2.32 nA | 364.9 ps | 130.1 ps |
-| flintmux_sermux_2 | typ | 29.6 uA | 0.48 nA | 236.6 ps | 76.4 ps |
-| flintmux_sermux_2 | slow | 26.3 uA | 2.55 nA | 383.4 ps | 119.5 ps |
-| flintmux_sermux_1 (cdl) | typ | 15.7 uA | 0.44 nA | 135.1 ps | 61.6 ps |
-| flintmux_sermux_1 (cdl) | slow | 13.7 uA | 2.32 nA | 215.5 ps | 95.0 ps |
+| flintmux_sermux_1 | typ | 46.2 uA | 0.84 nA | 253.9 ps | 67.3 ps |
+| flintmux_sermux_1 | slow | 40.7 uA | 5.30 nA | 420.8 ps | 104.1 ps |
+| flintmux_sermux_2 | typ | 48.3 uA | 0.89 nA | 270.8 ps | 72.2 ps |
+| flintmux_sermux_2 | slow | 42.6 uA | 5.54 nA | 447.3 ps | 112.3 ps |
+| flintmux_sermux_1 (cdl) | typ | 23.0 uA | 0.84 nA | 124.8 ps | 45.5 ps |
+| flintmux_sermux_1 (cdl) | slow | 20.0 uA | 5.30 nA | 201.4 ps | 69.0 ps |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | typ | 30.8 uA | 0.78 nA | 133.2 ps | 55.3 ps |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | slow | 27.2 uA | 4.38 nA | 212.7 ps | 85.0 ps |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | typ | 43.3 uA | 0.78 nA | 159.0 ps | 63.6 ps |
@@ -33,33 +33,18 @@ Thesis Table 4.4, for context only (0.9 V, the thesis's own process and sizing, 
 
 | circuit | corner | area um2 | avg current uA | CK rise -> Y (D0) ps mean / max | CK fall -> Y (D1) ps mean / max | Y rise / fall 10-90 ps | Y rise / fall 20-80 ps | CK pin rise / fall 20-80 ps | leakage min / max nA | bits wrong (active, rest) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 48.99 | 28.0 | 230.1 / 274.6 | 221.4 / 244.1 | 84.7 / 82.2 | 60.2 / 57.4 | 152.7 / 85.3 | 0.40 / 0.50 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 | slow | 48.99 | 24.9 | 372.7 / 441.6 | 360.4 / 398.3 | 130.9 / 129.3 | 92.5 / 88.3 | 215.2 / 135.8 | 1.68 / 3.04 | 0 of 24, 0 of 16 |
-| flintmux_sermux_2 | typ | 48.99 | 29.6 | 242.9 / 289.7 | 232.9 / 251.5 | 72.3 / 80.4 | 50.5 / 56.0 | 153.8 / 85.8 | 0.45 / 0.52 | 0 of 24, 0 of 16 |
-| flintmux_sermux_2 | slow | 48.99 | 26.3 | 392.5 / 464.1 | 378.2 / 410.9 | 113.0 / 126.0 | 77.3 / 86.5 | 216.9 / 136.7 | 2.03 / 3.14 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 (cdl) | typ | - | 15.7 | 137.4 / 160.3 | 133.8 / 139.2 | 63.7 / 59.6 | 45.6 / 38.7 | 63.6 / 40.4 | 0.39 / 0.49 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 (cdl) | slow | - | 13.7 | 218.4 / 252.4 | 213.9 / 223.3 | 97.6 / 92.5 | 68.0 / 58.2 | 92.1 / 62.9 | 1.68 / 3.04 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 | typ | 107.05 | 46.2 | 269.8 / 288.4 | 244.8 / 253.9 | 69.5 / 65.1 | 47.4 / 43.6 | 351.0 / 260.2 | 0.77 / 0.94 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 | slow | 107.05 | 40.7 | 439.8 / 470.2 | 409.9 / 424.3 | 106.1 / 102.1 | 70.2 / 67.5 | 525.4 / 421.5 | 4.02 / 6.62 | 0 of 24, 0 of 16 |
+| flintmux_sermux_2 | typ | 112.49 | 48.3 | 287.2 / 306.6 | 261.4 / 275.3 | 72.4 / 72.0 | 49.1 / 49.1 | 354.6 / 262.8 | 0.83 / 1.00 | 0 of 24, 0 of 16 |
+| flintmux_sermux_2 | slow | 112.49 | 42.6 | 466.5 / 497.6 | 436.4 / 457.4 | 111.7 / 112.9 | 74.2 / 76.3 | 528.9 / 425.4 | 4.37 / 6.98 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 (cdl) | typ | - | 23.0 | 133.0 / 145.1 | 120.1 / 130.8 | 48.8 / 42.2 | 30.7 / 26.8 | 159.0 / 117.1 | 0.76 / 0.94 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 (cdl) | slow | - | 20.0 | 211.8 / 231.8 | 195.4 / 212.4 | 74.3 / 63.8 | 44.0 / 40.7 | 236.7 / 185.6 | 4.02 / 6.62 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | typ | 85.28 | 30.8 | 137.9 / 164.4 | 130.6 / 132.5 | 55.4 / 55.2 | 37.9 / 35.1 | 68.2 / 37.2 | 0.73 / 0.82 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | slow | 85.28 | 27.2 | 219.3 / 259.9 | 208.8 / 213.0 | 84.4 / 85.6 | 54.4 / 53.0 | 97.4 / 58.0 | 3.69 / 5.01 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | typ | 85.28 | 43.3 | 164.7 / 204.5 | 155.7 / 165.7 | 63.4 / 63.8 | 44.0 / 41.7 | 71.5 / 41.2 | 0.73 / 0.82 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | slow | 85.28 | 38.4 | 263.0 / 325.2 | 249.7 / 267.5 | 97.4 / 99.7 | 65.0 / 63.8 | 101.9 / 64.8 | 3.69 / 5.01 | 0 of 24, 0 of 16 |
 
-## Detail, CK 1000 MHz
-
-| circuit | corner | area um2 | avg current uA | CK rise -> Y (D0) ps mean / max | CK fall -> Y (D1) ps mean / max | Y rise / fall 10-90 ps | Y rise / fall 20-80 ps | CK pin rise / fall 20-80 ps | leakage min / max nA | bits wrong (active, rest) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 48.99 | 55.9 | 229.8 / 274.2 | 221.0 / 244.3 | 84.9 / 82.1 | 60.3 / 57.3 | 152.6 / 85.3 | 0.40 / 0.50 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 | slow | 48.99 | 50.6 | 375.1 / 442.5 | 365.9 / 399.9 | 131.3 / 132.3 | 92.7 / 91.3 | 214.1 / 132.5 | 1.68 / 3.04 | 0 of 24, 0 of 16 |
-| flintmux_sermux_2 | typ | 48.99 | 59.1 | 242.4 / 289.4 | 232.4 / 252.2 | 72.6 / 80.4 | 50.7 / 56.0 | 154.6 / 85.8 | 0.45 / 0.52 | 0 of 24, 0 of 16 |
-| flintmux_sermux_2 | slow | 48.99 | 53.1 | - / - | - / - | - / - | - / - | 214.8 / 133.1 | 2.03 / 3.14 | 3 of 24, 0 of 16 |
-| flintmux_sermux_1 (cdl) | typ | - | 31.2 | 137.1 / 160.0 | 133.5 / 138.8 | 63.7 / 59.6 | 45.6 / 38.7 | 63.5 / 40.4 | 0.39 / 0.49 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 (cdl) | slow | - | 27.4 | 217.6 / 251.5 | 212.8 / 222.5 | 97.5 / 92.5 | 68.0 / 58.3 | 92.3 / 62.9 | 1.68 / 3.04 | 0 of 24, 0 of 16 |
-| kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | typ | 85.28 | 61.5 | 137.6 / 164.1 | 130.2 / 132.2 | 55.4 / 55.2 | 37.9 / 35.1 | 68.2 / 37.1 | 0.73 / 0.82 | 0 of 24, 0 of 16 |
-| kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | slow | 85.28 | 54.3 | 218.3 / 259.1 | 207.7 / 212.2 | 84.4 / 85.5 | 54.4 / 53.0 | 97.7 / 57.9 | 3.69 / 5.01 | 0 of 24, 0 of 16 |
-| kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | typ | 85.28 | 86.5 | 164.4 / 204.2 | 155.2 / 165.4 | 63.4 / 63.8 | 44.0 / 41.7 | 71.5 / 41.2 | 0.73 / 0.82 | 0 of 24, 0 of 16 |
-| kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | slow | 85.28 | 76.9 | 262.0 / 324.3 | 247.6 / 266.1 | 97.4 / 99.7 | 65.0 / 63.8 | 102.2 / 64.7 | 3.69 / 5.01 | 0 of 24, 0 of 16 |
-
-Runtime (wall, decks in parallel): typ 500 MHz 246 s, slow 500 MHz 247 s, typ 1000 MHz 238 s, slow 1000 MHz 237 s, typ rest 150 s, slow rest 158 s, total 251 s.
+Runtime (wall, decks in parallel): typ 500 MHz 422 s, slow 500 MHz 382 s, typ rest 176 s, slow rest 124 s, total 571 s.
 
 <!-- analysis: hand-written below this line, kept when the tables are regenerated -->
 
@@ -79,35 +64,28 @@ The thesis's figures are 0.9 V figures from another process and stay context onl
 
 This gives the same function as our cells.
 
-## Findings
+## Findings (issue-12 cells: C2MOS latches with their own clock complements, matched CKB/CKD splitter, transmission-gate mux)
 
-1. **Clock-to-output delay.** Ours is about 2x the kit serialiser's, extracted against extracted:
-   - typ: 309 ps against 159 ps;
-   - slow: 499 ps against 255 ps.
-
-   At 1 GHz (1 ns bit pairs, 500 ps per bit) both our cells lose bits at slow: sermux_1 loses 8 of 24 and sermux_2 7 of 24. The CK-rise path at slow is 606 ps mean, more than one bit time. The kit serialiser passes at 1 GHz slow.
-2. **Layout parasitics dominate, again.**
-   - Our own CDL, no parasitics: 179 ps typ, 283 ps slow.
-   - Extraction adds 73 % to clock-to-output delay. For the kit serialiser it adds 19 %.
-   - Extraction adds 72 % to average current (52.0 against 30.2 uA at 500 MHz). The cell switches almost as much wiring capacitance as gate capacitance.
-   - In the Magic netlist, CKB (the internal clock complement, driven by one minimum inverter 0.64 / 0.90 um) carries 11.0 fF of wiring on top of 7.3 um of gate. CK carries 8.7 fF of wiring on top of 8.9 um of gate. Both run the full 20 um of the cell on Metal2.
-   - At the CK pin, the kit inverter driving our cell gives a 140 ps rise (20-80). The same inverter driving the kit serialiser gives 72 ps.
-3. **Which stage dominates.** Our CDL, typ, node 50 % times after the CK pin's 50 %, from `python -m bench.thesis_detff --stages`:
-   - CK rise (Y <- D0): CKB 79 -> e4 114 -> yn 172 -> Y 213 ps.
-   - CK fall (Y <- D1): e6 32 -> yn 116 -> Y 159 ps.
-   - The kit's mux, for comparison: Sb 43 -> net6 98 -> Y 138 ps.
-
-   The clock path is the problem. Every clocked inverter makes its own enable with a private inverter. So the mux leg for D0 is enabled only after CK -> CKB -> e4: two inverters, the first loaded by three more enable inverters and three PMOS gates. The leg for D1 needs one. The extracted cell makes the same asymmetry worse: CK rise -> Y 375 ps, CK fall -> Y 272 ps at typ. That is about 100 ps of duty-cycle distortion between D0 and D1 bits on the serial output, which matters more for a transmitter than the mean delay does.
-4. **Leakage.** Ours is slightly lower than the kit serialiser: 0.65 nA against 0.78 nA at typ, 3.46 nA against 4.38 nA at slow.
-5. **Area.** Ours is smaller: 76.2 um2 (sermux_1) against 85.3 um2 (two dlhq_1, inv_1, mux2_1).
-6. **sermux_2** is barely faster at Y edges (79 against 87 ps rise/fall) but slower clock-to-output (318 against 309 ps). The bench load is one inverter, so the doubled output stage only adds load on yn.
+1. **Clock-to-output delay**, extracted against extracted: ours 254 ps typ / 421 ps slow against the kit
+   serialiser's 159 / 255 ps. Our hand CDL alone (no parasitics) is 125 / 201 ps, slightly faster than the
+   kit's schematic (133 / 213 ps).
+2. **The CK pin is the cost in this bench.** Its driver here is one kit sg13g2_inv_1, and our CK pin
+   carries the splitter, two per-latch clock inverters and the CK wiring along the row: the pin's 20-80 %
+   rise is 351 ps typ against 72 ps at the kit serialiser's pin, and part of the clock-to-output gap is
+   that slow pin edge (the eye bench drives CK with sg13g2_inv_2 -> sg13g2_inv_4, where our cell runs to
+   5 Gb/s typ; reports/eye.md). Extraction doubles the CDL's clock-to-output delay and average current
+   (46.2 against 23.0 uA): the composed layout's wiring is most of the switched capacitance
+   (reports/sermux_sizing.md).
+3. **D0/D1 balance:** CK rise -> Y (D0) is 25 ps slower than CK fall -> Y (D1) at typ extracted
+   (270 / 245 ps), 13 ps in the CDL; the kit serialiser has 9 ps.
+4. **Leakage** is about the kit serialiser's: 0.84 nA against 0.78 nA typ, 5.30 against 4.38 nA slow.
+5. **Area:** 107.05 um2 (sermux_1) against 85.28 um2 (two dlhq_1, inv_1, mux2_1).
+6. **sermux_2** (one more output finger) is slower here: the bench load is one inverter, and its larger
+   output inverter only loads the mux node. It wins from about 40 fF (reports/eye.md).
 
 ## Suggestions
 
-1. **Drop the six private enable inverters** (e1, e3, e4, e6, e7, e9 are all copies of CK or CKB). Drive each stack's NMOS and PMOS gates from CK and CKB directly. This:
-   - removes 12 of 42 transistors and one stage from every clock path;
-   - cuts the CK pin load roughly in half;
-   - shortens the cell.
-2. **Balance the two mux legs.** Both legs should see the same number of inversions from CK: one local CKB inverter, with both legs using CK and CKB. Then D0 and D1 bits get equal CK->Y delay. Check the difference in the detail table (CK rise -> Y against CK fall -> Y).
-3. **Strengthen and shorten the CKB net.** Use 2 fingers for the CKB inverter. Put the clock inverter in the middle of the row, next to the two mux legs, so CKB's Metal2 run spans a few um instead of 20 um. Apply the same to yn (mux node to output inverter), as for the plain muxes.
-4. **Re-run** `python -m bench.thesis_detff --freqs 500e6,1e9 --cdl flintmux_sermux_1 --report reports/thesis_detff.md` after each change. 1 GHz at slow with 0 wrong bits is the obvious next mark for a 2 Gb/s serialiser, and `bench/eye.py` gives the eye.
+1. A hand-placed layout (local Metal1 for CK, CKB/CKD, the mux node and the latch nodes) is where the
+   remaining factor of two is: the CDL already beats the kit serialiser here.
+2. Smaller per-latch clock inverters (one finger) and one splitter transmission gate instead of two lower
+   the CK pin load and the DDJ (reports/sermux_sizing.md, section 2).
