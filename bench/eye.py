@@ -620,11 +620,11 @@ def cost_table(results: list[EyeResult], cells: list[str], rate: float = 4.0, co
         spec = get(name)
         w, h = lef_macro_size(spec.folder / f"{name}.lef", name)
         lib = L.load(spec.folder / f"{name}_typ_1p20V_25C.lib")
-        cap = L.pin_cap(lib, name, "CK")
+        cap = L.pin_cap(lib, name, "CK") * 1e3          # Liberty capacitance unit: pF
         rows.append(f"| {name} | {w * h:.2f} | {cap:.2f} | {e.get(name, math.nan):.1f} |")
     for name, parts in KITREF_PARTS.items():
         area = sum(math.prod(lef_macro_size(kit_lef, c)) for c, _ in parts)
-        cap = sum(L.pin_cap(kit, c, p) for c, p in parts if p)
+        cap = sum(L.pin_cap(kit, c, p) for c, p in parts if p) * 1e3
         rows.append(f"| {name} (kit cells, schematic netlists) | {area:.2f} | {cap:.2f} | "
                     f"{e.get(name, math.nan):.1f} |")
     return "\n".join(rows) + "\n"

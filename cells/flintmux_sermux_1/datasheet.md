@@ -13,16 +13,16 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 3.54 / 3.53 |
-| D1 | input | 3.65 / 3.53 |
-| CK | input | 32.78 / 31.96 |
+| D0 | input | 5.88 / 5.69 |
+| D1 | input | 5.88 / 5.69 |
+| CK | input | 73.45 / 72.60 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 12.96 x 3.78 um = 48.99 um2 (27 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 16 sg13_lv_nmos (17 gate fingers, total W 11.18 um), 16 sg13_lv_pmos (17 gate fingers, total W 15.96 um).
+- Size 28.32 x 3.78 um = 107.05 um2 (59 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 24 sg13_lv_nmos (30 gate fingers, total W 19.24 um), 24 sg13_lv_pmos (30 gate fingers, total W 26.80 um).
 - Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -34,28 +34,24 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 164.9 / 246.0 | 65.1 / 63.3 | 259.4 / 383.7 |
-| CK -> Y | falling_edge | 223.3 / 196.6 | 64.9 / 63.4 | 349.3 / 305.4 |
+| CK -> Y | rising_edge | 142.0 / 156.7 | 47.3 / 44.2 | 219.6 / 241.3 |
+| CK -> Y | falling_edge | 160.1 / 152.0 | 47.3 / 43.9 | 246.6 / 233.2 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 200.9 / 171.6 | 297.2 / 260.2 |
-| D0 vs CK | hold_rising | -49.6 / -115.1 | -81.0 / -170.9 |
-| D1 vs CK | setup_falling | 140.6 / 205.1 | 214.9 / 318.0 |
-| D1 vs CK | hold_falling | -95.3 / -57.2 | -143.2 / -89.5 |
+| D0 vs CK | setup_rising | 219.7 / 164.3 | 336.6 / 262.3 |
+| D0 vs CK | hold_rising | -131.8 / -89.3 | -188.3 / -132.9 |
+| D1 vs CK | setup_falling | 177.5 / 192.3 | 277.2 / 294.2 |
+| D1 vs CK | hold_falling | -96.2 / -134.7 | -138.6 / -193.5 |
 
 ## Power
 
-- Leakage (mean over input states): 545.6 pW typ, 2588.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 969.5 pW typ, 5588.0 pW slow. Internal energy tables are in the Liberty.
 
-## Eye (PRBS7 at 1.5 Gb/s, extracted, bench/eye.py; claims enforced by make check)
+## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
-| corner | DDJ ps | DCD rise/fall ps | DCD slot ps | D0/D1 mismatch ps |
-|---|---|---|---|---|
-| typ | <= 90 | <= 60 | <= 10 | <= 5 |
-| slow | <= 140 | <= 85 | <= 10 | <= 5 |
-
-Maximum rates and the kit-built serialiser comparison: reports/eye.md.
+- Claimed rate: 5 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
+- Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
 ## Against the kit (typ, same slew and load)
 
@@ -63,6 +59,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_1 | 48.99 | CK -> Y | 164.9 / 246.0 | 32.78 |
+| flintmux_sermux_1 | 107.05 | CK -> Y | 142.0 / 156.7 | 73.45 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |

@@ -13,16 +13,16 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 3.64 / 3.53 |
-| D1 | input | 3.65 / 3.53 |
-| CK | input | 33.11 / 32.29 |
+| D0 | input | 5.88 / 5.69 |
+| D1 | input | 5.88 / 5.69 |
+| CK | input | 74.18 / 73.45 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 12.96 x 3.78 um = 48.99 um2 (27 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 16 sg13_lv_nmos (18 gate fingers, total W 11.92 um), 16 sg13_lv_pmos (18 gate fingers, total W 17.08 um).
+- Size 29.76 x 3.78 um = 112.49 um2 (62 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 24 sg13_lv_nmos (31 gate fingers, total W 19.98 um), 24 sg13_lv_pmos (31 gate fingers, total W 27.70 um).
 - Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -34,28 +34,24 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 168.1 / 260.2 | 50.9 / 58.1 | 264.8 / 403.6 |
-| CK -> Y | falling_edge | 226.3 / 211.0 | 50.7 / 58.2 | 354.7 / 325.3 |
+| CK -> Y | rising_edge | 149.8 / 168.2 | 45.6 / 47.4 | 232.8 / 258.8 |
+| CK -> Y | falling_edge | 166.5 / 166.5 | 45.6 / 47.4 | 257.2 / 255.3 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 198.6 / 170.3 | 293.1 / 258.9 |
-| D0 vs CK | hold_rising | -49.8 / -115.3 | -81.2 / -171.1 |
-| D1 vs CK | setup_falling | 140.6 / 200.3 | 213.9 / 313.7 |
-| D1 vs CK | hold_falling | -97.6 / -57.2 | -145.6 / -89.3 |
+| D0 vs CK | setup_rising | 223.2 / 163.1 | 339.4 / 259.9 |
+| D0 vs CK | hold_rising | -131.8 / -87.6 | -188.2 / -129.0 |
+| D1 vs CK | setup_falling | 177.8 / 192.1 | 278.5 / 294.4 |
+| D1 vs CK | hold_falling | -95.3 / -133.2 | -137.2 / -192.1 |
 
 ## Power
 
-- Leakage (mean over input states): 605.7 pW typ, 2892.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 1023.0 pW typ, 5846.0 pW slow. Internal energy tables are in the Liberty.
 
-## Eye (PRBS7 at 1.5 Gb/s, extracted, bench/eye.py; claims enforced by make check)
+## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
-| corner | DDJ ps | DCD rise/fall ps | DCD slot ps | D0/D1 mismatch ps |
-|---|---|---|---|---|
-| typ | <= 105 | <= 85 | <= 10 | <= 5 |
-| slow | <= 160 | <= 120 | <= 10 | <= 5 |
-
-Maximum rates and the kit-built serialiser comparison: reports/eye.md.
+- Claimed rate: 4 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
+- Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
 ## Against the kit (typ, same slew and load)
 
@@ -63,6 +59,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_2 | 48.99 | CK -> Y | 168.1 / 260.2 | 33.11 |
+| flintmux_sermux_2 | 112.49 | CK -> Y | 149.8 / 168.2 | 74.18 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
