@@ -69,7 +69,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -508,10 +507,11 @@ def run(ser: Serialiser, corner: str, rate_gbps: float, periods: int = 2, png: b
     deck, meta = build_deck(ser, corner, rate_gbps, workdir, periods, load_f)
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(_pdk_root()))
     t0 = time.monotonic()
-    r = subprocess.run([ngspice, "-b", deck.name], capture_output=True, text=True, cwd=workdir, env=env)
-    dt = time.monotonic() - t0
+    from flintmux.tools import run as run_tool
     log = workdir / "ngspice.log"
-    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    r = run_tool([ngspice, "-b", deck.name], cell=f"{ser.name} {corner} {rate_gbps:g} Gb/s", step="bench",
+                 log=log, cwd=workdir, env=env)
+    dt = time.monotonic() - t0
     wave = workdir / "wave.txt"
     if not wave.is_file() or wave.stat().st_size == 0:
         text = r.stdout + r.stderr
@@ -561,10 +561,11 @@ def max_rate(results: list[EyeResult], name: str, corner: str = "slow", load_ff:
     return best
 
 
-def markdown(results: list[EyeResult]) -> str:
-    hdr = ("| serialiser | corner | load fF | Gb/s | UI ps | eye H mV | eye W ps | eye W UI | DDJ ps | DCD r/f ps | "
+def markdown(results: list[EyeResult], with_load: bool = False) -> str:
+    lc = "load fF | " if with_load else ""
+    hdr = (f"| serialiser | corner | {lc}Gb/s | UI ps | eye H mV | eye W ps | eye W UI | DDJ ps | DCD r/f ps | "
            "DCD slot ps | mismatch ps | CK->Y D0/D1 ps | CK duty | D-CK pin margin ps | fJ/bit | bit errors |\n"
-           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n")
+           "|---|---|" + "---|" * (15 if with_load else 14) + "\n")
     rows = []
     for r in results:
         if r.bit_errors or r.note:      # eye shut: crossing-based figures have no meaning
@@ -574,25 +575,36 @@ def markdown(results: list[EyeResult]) -> str:
             jit = (f"{r.ddj_ps:.1f} | {r.dcd_rf_ps:+.1f} | {r.dcd_slot_ps:+.1f} | {r.mismatch_ps:+.1f} | "
                    f"{r.delay_d0_ps:.0f}/{r.delay_d1_ps:.0f} | {r.ck_duty:.3f}")
             last = "0"
-        rows.append(f"| {r.name} | {r.corner} | {r.load_ff:g} | {r.rate_gbps:g} | {r.ui_ps:.1f} | "
+        ld = f"{r.load_ff:g} | " if with_load else ""
+        rows.append(f"| {r.name} | {r.corner} | {ld}{r.rate_gbps:g} | {r.ui_ps:.1f} | "
                     f"{r.eye_height_v * 1e3:.0f} | {r.eye_width_ps:.1f} | {r.eye_width_ui:.2f} | {jit} | "
                     f"{r.pin_margin_ps:.0f} | {r.energy_fj_per_bit:.1f} | {last} |")
     return hdr + "\n".join(rows) + "\n"
 
 
 def report_tables(res: list[EyeResult]) -> str:
-    """Markdown: the full table, then the max rate per serialiser and corner."""
+    """Markdown: the results and the max rate per serialiser and corner at the bench load
+    (LOAD_F; the layout flintmux.verify.unmet reads), then the same for each other load,
+    with a load column."""
     order = {"typ": 0, "slow": 1}
-    res = sorted(res, key=lambda r: (r.load_ff, r.name, order.get(r.corner, 9), r.rate_gbps))
-    lines = [markdown(res), f"| serialiser | corner | load fF | max rate (eye width > {OPEN_UI} UI, all lower rates open) |",
-             "|---|---|---|---|"]
-    for ld in dict.fromkeys(r.load_ff for r in res):
-        for name in dict.fromkeys(r.name for r in res if r.load_ff == ld):
-            for c in dict.fromkeys(r.corner for r in res if r.name == name and r.load_ff == ld):
-                m = max_rate(res, name, c, ld)
-                lo = min(r.rate_gbps for r in res if r.name == name and r.corner == c and r.load_ff == ld)
-                lines.append(f"| {name} | {c} | {ld:g} | {f'{m:g} Gb/s' if m is not None else f'below {lo:g} Gb/s'} |")
-    return "\n".join(lines) + "\n"
+    res = sorted(res, key=lambda r: (r.name, order.get(r.corner, 9), r.rate_gbps))
+    out = []
+    for ld in sorted({r.load_ff for r in res}, key=lambda v: (abs(v - LOAD_F * 1e15) > 1e-6, v)):
+        sub = [r for r in res if r.load_ff == ld]
+        other = abs(ld - LOAD_F * 1e15) > 1e-6
+        if other:
+            out.append(f"### Load {ld:g} fF + kit sg13g2_inv_2\n")
+        lc = "load fF | " if other else ""
+        lines = [markdown(sub, other), f"| serialiser | corner | {lc}max rate (eye width > {OPEN_UI} UI, "
+                 "all lower rates open) |", "|---|---|" + "---|" * (2 if other else 1)]
+        for name in dict.fromkeys(r.name for r in sub):
+            for c in dict.fromkeys(r.corner for r in sub if r.name == name):
+                m = max_rate(sub, name, c, ld)
+                lo = min(r.rate_gbps for r in sub if r.name == name and r.corner == c)
+                val = f"{m:g} Gb/s" if m is not None else f"below {lo:g} Gb/s"
+                lines.append(f"| {name} | {c} | {f'{ld:g} | ' if other else ''}{val} |")
+        out.append("\n".join(lines) + "\n")
+    return "\n".join(out)
 
 
 KITREF_PARTS = {   # kit cells and the pin of each that CK drives

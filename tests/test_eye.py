@@ -177,6 +177,10 @@ def _get(sims, key):
     return r
 
 
+def test_library_has_a_serialiser():
+    assert SERMUX, "no flintmux_sermux_* cell in flintmux.library.CELLS: the eye checks have nothing to check"
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", SERMUX)
 def test_sermux_beats_kitref(name, corner, sims):
