@@ -68,9 +68,9 @@ def test_page_links_the_picture_and_has_no_template_text(name):
 
 
 def test_template_text_check_can_fail(monkeypatch):
-    """The old description source (the generator's docstring, 'nf output-inverter fingers')
+    """The old description source (the generator's docstring, 'nf output fingers')
     is caught by the same patterns."""
-    spec = CELLS["flintmux_sermux_1"]
+    spec = CELLS["flintmux_mux2ti_1"]
     monkeypatch.setattr(datasheet, "description",
                         lambda s: (s.make.__doc__ or "").strip().splitlines()[0])
     page = datasheet.render(spec)
