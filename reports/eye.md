@@ -205,7 +205,8 @@ mean of the rising/falling-edge arcs) is about 107 um2 x 153 ps for sermux_1.
 The same topology at schematic level (hand CDL, no wiring; reports/sermux_sizing.md) opens the eye at
 the goal rates. Extraction adds the composed layout's wiring (generators/blocks.py: every net joins on
 full-height Metal1 bars and horizontal Metal2 tracks): several fF per internal net against gate loads
-of a few fF. Measured on this topology: removing every extracted capacitor (junctions kept) takes the
-eye at 6 Gb/s typ from shut to 0.83 UI and the DDJ at 4 Gb/s from 17 to 9 ps. The next step is a
+of a few fF. Measured on an earlier draw of this topology (latches on the shared CKB/CKD pair): removing
+every extracted capacitor from its netlist (junctions kept) took the eye at 6 Gb/s typ from shut to
+0.83 UI and its DDJ at 4 Gb/s typ to 9.1 ps. The next step is a
 hand-placed layout with the clock pair, the mux node and the latch nodes on local Metal1 (as
 generators/mux2tg.py does for the plain mux), not more sizing.
