@@ -257,4 +257,8 @@ into `build/datasheets/` (`python -m flintmux.views.datasheet --pictures`; not c
 `bench/`): tri-state cells vs sg13g2_einvn/ebufn, muxes vs sg13g2_mux2, delay chains vs
 sg13g2_dlygate4sd1/2/3 (`bench/delay_sizing.py` schematic sweep, `bench/delay_vs_kit.py`;
 `bench/tunable_sizing.py` sizes the not-yet-drawn current-starved delay), the
-thesis flip-flop bench (Table 4.4 shape), the PRBS7 eye bench, the routed block.
+thesis flip-flop bench (Table 4.4 shape), the PRBS7 eye bench, the routed block,
+and the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md).
+`make check` runs the eye bench on each serialiser at the rate its datasheet claims
+(cells/<name>/eye_claim.toml), typ and slow, beside the kit-built `kitref_sermux_ebufn`,
+and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py).
