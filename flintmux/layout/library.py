@@ -13,12 +13,15 @@ from typing import Callable
 from flintmux.errors import FlowError
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tristate import tristate
-from flintmux.layout.generators.mux import sermux
+from flintmux.layout.generators.mux import SERMUX_X2, sermux
 from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
+from flintmux.layout.generators.dly import dly
+from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
+DLY_OUT = (0.74, 1.12, 0.13)        # delay chains' output inverter (wn, wp, L): the kit's x1
 
 
 @dataclass(frozen=True)
@@ -35,6 +38,7 @@ class CellSpec:
     sequential: dict = field(default_factory=dict)   # clocked cells: clock pin, launch edges
     kit_peer: tuple[str, ...] = ()  # nearest sg13g2_stdcell cells, for the datasheet comparison
     kind: str = "row"               # "row" (CoreSite) or "slice" (pad pitch)
+    analog: tuple[str, ...] = ()    # bias pins (slices: VBIAS), INOUT USE ANALOG in the LEF
     generator: str = "klayout.db"   # which drawing engine, for the datasheet
     why: str = ("PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row "
                 "(\"Not enough height for fitting one row\")")
@@ -98,19 +102,49 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d, p in ((1, {}), (2, dict(nf=2)),
                    (4, dict(nf=4, k1=2, out=dict(wn=0.74, wp=1.12, wn1=0.64, wp1=0.88))))],
-    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),
+    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(sizes=SERMUX_X2 if d == 2 else {}), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],
+    # --- fixed delay chains (issue 16): long-channel inner stages, kit x1 output inverter;
+    # sizes from bench/delay_sizing.py (reports/delay_sizing.md). dly4/dly8 open with a short
+    # stage (input capacitance near the kit's); dly2's one long stage must be its first ---
+    *[CellSpec(f"flintmux_dly{len(st)}_1", dly, dict(stages=st), ("A",), ("X",),
+               function={"X": "A"},
+               kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"))
+      for st in ([(0.30, 0.75, 1.0), DLY_OUT],
+                 [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.75)] * 2 + [DLY_OUT],
+                 [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.4)] * 6 + [DLY_OUT])],
+]}
+
+
+# Pad-pitch slices (issue 17): kind "slice", CLASS BLOCK, no timing arcs. They are kept out
+# of CELLS so the row-cell flows (characterization, Liberty, the tx4 block, funcsim) never
+# see them; their checks are tests/test_slices.py. Supplies VDD/VSS, bias track VBIAS.
+SLICE_GENERATOR_WHY = "pad-pitch slice on the frame of flintmux.layout.slicecell (klayout.db)"
+SLICES: dict[str, CellSpec] = {c.name: c for c in [
+    CellSpec("flintmux_tapslice_1", tap_slice, kind="slice", analog=("VBIAS",), why=SLICE_GENERATOR_WHY),
+    CellSpec("flintmux_fillslice_1", fill_slice, kind="slice", analog=("VBIAS",), why=SLICE_GENERATOR_WHY),
+    CellSpec("flintmux_decapslice_1", decap_slice, kind="slice", analog=("VBIAS",),
+             kit_peer=("sg13g2_decap_8",), why=SLICE_GENERATOR_WHY),
+    CellSpec("flintmux_swingrefslice_1", swingref_slice, kind="slice", analog=("VBIAS",),
+             why=SLICE_GENERATOR_WHY),
+    CellSpec("flintmux_tieslice_1", tie_slice, outputs=("TIE_HI", "TIE_LO"), kind="slice", analog=("VBIAS",),
+             function={"TIE_HI": "1", "TIE_LO": "0"}, kit_peer=("sg13g2_tiehi", "sg13g2_tielo"),
+             why=SLICE_GENERATOR_WHY),
 ]}
 
 
 def get(name: str) -> CellSpec:
     try:
-        return CELLS[name]
+        return CELLS[name] if name in CELLS else SLICES[name]
     except KeyError:
-        raise FlowError(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS))}") from None
+        raise FlowError(f"unknown cell '{name}'; known cells: {', '.join(sorted(CELLS) + sorted(SLICES))}") from None
 
 
-def select(names: list[str] | None) -> list[CellSpec]:
-    return [get(n) for n in names] if names else list(CELLS.values())
+def select(names: list[str] | None, slices: bool = False) -> list[CellSpec]:
+    """The named cells (row cells or slices), else every row cell (and, with ``slices``,
+    every slice too)."""
+    if names:
+        return [get(n) for n in names]
+    return list(CELLS.values()) + (list(SLICES.values()) if slices else [])

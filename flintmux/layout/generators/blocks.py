@@ -37,7 +37,7 @@ def plan(wn: float, wp: float) -> dict[str, float]:
     r = _row()
     wmin = max(R["Act.a"], R["Cnt.a"] + 2 * R["Cnt.c"])
     for nm, w in (("wn", wn), ("wp", wp)):
-        if w < wmin:
+        if w < wmin - 1e-9:
             raise ValueError(f"{nm}={w} um is below the minimum contacted width {wmin} um")
     n0 = r.nmos_bottom
     n1 = snap(n0 + wn)
@@ -79,6 +79,20 @@ CG = CONT_TO_GATE            # contact column next to a gate (room for a pin bar
 GG = GATE_TO_GATE            # two stacked gates, uncontacted diffusion between
 GG_PAD = snap(max(POLY_PAD + R["Gat.b"], _row().pin_width + R["M1.b"]))   # stacked, both padded
 CG_BAR = snap(_row().pin_width + R["M1.b"])   # a 0.26 via bar on a column next to a gate bar
+
+
+def cont_to_gate(l: float) -> float:
+    """CG for a gate of length ``l``: Cnt.f from the gate edge, and room for a pin bar
+    over the gate (the same two bounds as draw.CONT_TO_GATE, which is the L-min case)."""
+    return snap(max(R["Cnt.a"] / 2 + R["Cnt.f"] + l / 2,
+                    _row().pin_width / 2 + R["M1.b"] + R["M1.a"] / 2))
+
+
+def block_gap() -> float:
+    """Space between the end columns' Activ of two neighbouring blocks that share no
+    column: Activ space, and Metal1 space between two widened output bars."""
+    r = _row()
+    return snap(max(R["Act.b"], R["M1.b"] + 2 * (r.pin_width - R["M1.a"] / 2 - END_EXT)))
 
 
 def _place_columns(xc0: float, gaps: list[float], flip: bool) -> list[float]:
@@ -144,8 +158,9 @@ def _in_bar(c: RowCell, g: float, y, band: str = "up") -> Box:
     return tuple(snap(v) for v in box)
 
 
-def _gate(c: RowCell, g: float, y0: float, y1: float) -> None:
-    c.rect("GatPoly", g - R["Gat.a"] / 2, y0, g + R["Gat.a"] / 2, y1)
+def _gate(c: RowCell, g: float, y0: float, y1: float, l: float | None = None) -> None:
+    h = (R["Gat.a"] if l is None else l) / 2
+    c.rect("GatPoly", g - h, y0, g + h, y1)
 
 
 def _strips(c: RowCell, xs: list[float], y) -> None:
@@ -163,9 +178,9 @@ def _split_gate(c: RowCell, g: float, y) -> None:
     c.poly_contact(g, y["yb"])
 
 
-def _full_gate(c: RowCell, g: float, y, strap: bool = False) -> None:
+def _full_gate(c: RowCell, g: float, y, strap: bool = False, l: float | None = None) -> None:
     ext = R["Gat.c"]
-    _gate(c, g, y["n0"] - ext, y["strap1"] if strap else y["p1"] + ext)
+    _gate(c, g, y["n0"] - ext, y["strap1"] if strap else y["p1"] + ext, l)
 
 
 # --------------------------------------------------------------- blocks -------
@@ -211,36 +226,83 @@ def widen(y: dict[str, float], wn: float | None, wp: float | None) -> dict[str, 
 
 
 def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False,
-        wn: float | None = None, wp: float | None = None) -> Placed:
+        wn: float | None = None, wp: float | None = None, l: float | None = None,
+        narrow_rail: bool = False, in_bar: str = "full", thin_out: bool = False) -> Placed:
     """Inverter, nf fingers: rail | A | Y | A | rail ... (natural order).
 
     The input is one full-height bar (gates joined by the top poly strap); each
     output column carries a full-height bar widened away from the input bar.
-    ``wn``/``wp`` widen this block's strips beyond the cell plan (see widen).
+    ``wn``/``wp`` widen this block's strips beyond the cell plan (see widen);
+    ``l`` is the gate length (default the minimum, Gat.a). ``narrow_rail``: the
+    first rail column keeps the cell plan's strips (it is shared with a narrower
+    neighbour whose gate may sit closer than Gat.d to a wider Activ); the widened
+    strips start END_EXT past that column (nf=1 only). ``in_bar`` "pad": no
+    full-height input bar, pin A is the gate contact's landing (the caller routes
+    it; a full bar beside the output bar couples input and output); "low": a bar
+    from the bottom of the Metal1 span up to the contact only. ``thin_out``:
+    the output column stays Metal1 minimum width (less coupling to a neighbouring
+    bar); the caller lands its Via1 with its own pad (nf=1 only).
     """
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
-    y = widen(y, wn, wp)
-    xs = _place_columns(xc0, [CG] * (2 * nf), flip)
+    if l is not None and l < R["Gat.a"] - 1e-9:
+        raise ValueError(f"l={l} um is below the minimum gate length {R['Gat.a']} um")
+    if narrow_rail and nf != 1:
+        raise ValueError("narrow_rail needs nf=1")
+    y0, y = y, widen(y, wn, wp)
+    xs = _place_columns(xc0, [CG if l is None else cont_to_gate(l)] * (2 * nf), flip)
     gates, conts = xs[1::2], xs[0::2]
-    _strips(c, xs, y)
+    if narrow_rail:
+        # the wide strips start between the rail contacts and the neighbour's gate, Gat.d
+        # from any gate that keeps Cnt.f from those contacts (and so Act.c beyond our own
+        # gate); the rail contacts stay inside the narrow strips (Cnt.c)
+        rail, s = xs[0], (1 if xs[1] > xs[0] else -1)
+        jog = snap(rail - s * (R["Cnt.a"] / 2 + R["Cnt.f"] - R["Gat.d"]))
+        for lo, hi in (("n0", "n1"), ("p0", "p1")):
+            c.rect("Activ", rail - s * END_EXT, y0[lo], rail + s * END_EXT, y0[hi])
+            c.rect("Activ", jog, y[lo], xs[-1] + s * END_EXT, y[hi])
+    else:
+        _strips(c, xs, y)
     for g in gates:
-        _full_gate(c, g, y, strap=nf > 1)
+        _full_gate(c, g, y, strap=nf > 1, l=l)
     if nf > 1:
         g0, g1 = min(gates), max(gates)
         c.rect("GatPoly", g0 - R["Gat.a"] / 2, y["strap0"], g1 + R["Gat.a"] / 2, y["strap1"])
-    nc, pc = _contacts(c, conts, y)
+    if narrow_rail:
+        nc, pc = _contacts(c, conts[1:], y)
+        n0, p0 = _contacts(c, conts[:1], y0)
+        nc.update(n0)
+        pc.update(p0)
+    else:
+        nc, pc = _contacts(c, conts, y)
     for i, xc in enumerate(conts):
         if i % 2 == 0:
             _to_rails(c, xc, nc, pc)
     pad_g = gates[0]
     c.poly_contact(pad_g, y["yb"])
-    pins = {"A": _in_bar(c, pad_g, y, "full")}
+    if in_bar == "full":
+        pins = {"A": _in_bar(c, pad_g, y, "full")}
+    elif in_bar == "pad":
+        h = c.rowt.pin_width / 2
+        pins = {"A": tuple(snap(v) for v in (pad_g - h, y["yb"] - h, pad_g + h, y["yb"] + h))}
+    elif in_bar == "low":          # from the bottom of the Metal1 span up to the contact
+        h = c.rowt.pin_width / 2
+        box = (pad_g - h, _m1_span(c)[0], pad_g + h, y["yb"] + h)
+        c.rect("Metal1", *box)
+        pins = {"A": tuple(snap(v) for v in box)}
+    else:
+        raise ValueError(f"in_bar={in_bar!r}: 'full', 'low' or 'pad'")
     outs = conts[1::2]
     for i, xc in enumerate(outs):
         side = (1 if xc > pad_g else -1) if nf == 1 else 0
         if nf > 1:        # between two gates, only A's own gate carries a bar
             side = 1 if xc > pad_g else -1
+        if thin_out and nf == 1:
+            m = R["M1.a"] / 2
+            lo, hi = _m1_span(c)
+            c.rect("Metal1", xc - m, lo, xc + m, hi)
+            pins["Y"] = (snap(xc - m), lo, snap(xc + m), hi)
+            continue
         pins["Y" if i == 0 else f"Y{i}"] = _out_bar(c, xc, nc, pc, side)
     ends = ("R", "R") if nf % 2 == 0 else ("R", "S")
     b = _placed("inv", xs, ends, pins, flip)
@@ -248,15 +310,40 @@ def inv(c: RowCell, xc0: float, y, *, nf: int = 1, flip: bool = False,
     return b
 
 
-def cinv(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
-    """Clocked inverter: rail | EN/ENB | A | Y (natural order).
+def narrow(y: dict[str, float], wn: float | None, wp: float | None) -> dict[str, float]:
+    """The cell plan with narrower strips for one block (a weak keeper): the
+    gate-contact tracks stay where every block has them."""
+    out = dict(y)
+    for key, w, full in (("n1", wn, y["n1"] - y["n0"]), ("p0", wp, y["p1"] - y["p0"])):
+        if w is None:
+            continue
+        if w > full + 1e-9:
+            raise ValueError(f"width {w} um is wider than the cell plan's {full:.3f} um strip")
+        if w < R["Cnt.a"] + 2 * R["Cnt.c"] - 1e-9:
+            raise ValueError(f"width {w} um is below the minimum contacted width")
+        out[key] = snap(y["n0"] + w) if key == "n1" else snap(y["p1"] - w)
+    return out
+
+
+def cinv(c: RowCell, xc0: float, y, *, flip: bool = False, clock_out: bool = False,
+         wn: float | None = None, wp: float | None = None) -> Placed:
+    """Clocked inverter: rail | EN/ENB | A | Y (natural order), or with
+    ``clock_out`` rail | A | EN/ENB | Y (the clock devices next to the output,
+    so the stack node is already at the rail when the clock opens it: a C2MOS
+    latch input that follows its data as soon as it opens).
 
     PMOS stack VDD-ENB-A-Y, NMOS stack VSS-EN-A-Y: Y = !A while EN=1 (ENB=0),
     high impedance while EN=0. EN and ENB are separate pins (split gate), so a
     cell shares its clock and clock complement among all its clocked stages.
+    ``wn``/``wp`` narrow this block's strips (a weak keeper; see narrow).
     """
-    xs = _place_columns(xc0, [CG, GG_PAD, CG], flip)
+    y = narrow(y, wn, wp)
+    # clock_out: the split gate's lower bar faces the output column's via-able
+    # lower band, so those two are a bar pitch apart
+    xs = _place_columns(xc0, [CG, GG_PAD, CG_BAR if clock_out else CG], flip)
     r, ge, ga, yo = xs
+    if clock_out:
+        ge, ga = ga, ge
     _strips(c, xs, y)
     _split_gate(c, ge, y)
     _full_gate(c, ga, y)
@@ -266,6 +353,59 @@ def cinv(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
     pins = {"EN": _in_bar(c, ge, y, "down"), "ENB": _in_bar(c, ge, y, "up"),
             "A": _in_bar(c, ga, y, "up"), "Y": _out_column(c, yo, y)}
     return _placed("cinv", xs, ("R", "S"), pins, flip)
+
+
+def tgpair(c: RowCell, xc0: float, y, *, flip: bool = False,
+           wn: float | None = None, wp: float | None = None) -> Placed:
+    """Two transmission gates onto one node (a clock-selected mux fed by driven nodes):
+
+        A0 | g1 | n | g2 | A1
+        g1: PMOS gate P1, NMOS gate N1; g2: PMOS gate P2, NMOS gate N2
+
+    Every column carries a full-height bar, so the columns are a bar pitch apart.
+    ``wn``/``wp`` narrow the strips (see narrow).
+    """
+    y = narrow(y, wn, wp)
+    xs = _place_columns(xc0, [CG_BAR] * 4, flip)
+    a0, g1, n, g2, a1 = xs
+    _strips(c, xs, y)
+    for g in (g1, g2):
+        _split_gate(c, g, y)
+    nc, pc = _contacts(c, (a0, n, a1), y)
+    pins = {"A0": _out_bar(c, a0, nc, pc, 0), "A1": _out_bar(c, a1, nc, pc, 0),
+            "P1": _in_bar(c, g1, y, "up"), "N1": _in_bar(c, g1, y, "down"),
+            "P2": _in_bar(c, g2, y, "up"), "N2": _in_bar(c, g2, y, "down"),
+            "Y": _out_bar(c, n, nc, pc, 0)}
+    return _placed("tgpair", xs, ("S", "S"), pins, flip)
+
+
+def tgon(c: RowCell, xc0: float, y, *, flip: bool = False,
+         wn: float | None = None, wp: float | None = None) -> Placed:
+    """Always-on transmission gate A -> Y (a delay matched to an inverter's):
+
+        A | gn | gp | Y     NMOS gate gn tied to VDD, PMOS gate gp tied to VSS
+
+    The two gates sit on different columns (gn over the NMOS strip only, gp
+    over the PMOS strip only), so each pad reaches its rail on Metal1 without
+    crossing the other: gn's pad (track A) rises over the PMOS diffusion,
+    which has no gate there, to VDD; gp's (track B) falls to VSS.
+    ``wn``/``wp`` narrow the strips (see narrow).
+    """
+    y = narrow(y, wn, wp)
+    xs = _place_columns(xc0, [CG_BAR] * 3, flip)
+    a, gn, gp, yo = xs
+    _strips(c, xs, y)
+    ext = R["Gat.c"]
+    _gate(c, gn, y["n0"] - ext, y["ya"])
+    _gate(c, gp, y["yb"], y["p1"] + ext)
+    c.poly_contact(gn, y["ya"])
+    c.poly_contact(gp, y["yb"])
+    m = R["M1.a"] / 2
+    c.rect("Metal1", gn - m, y["ya"], gn + m, c.height)
+    c.rect("Metal1", gp - m, 0, gp + m, y["yb"])
+    nc, pc = _contacts(c, (a, yo), y)
+    pins = {"A": _out_bar(c, a, nc, pc, 0), "Y": _out_bar(c, yo, nc, pc, 0)}
+    return _placed("tgon", xs, ("S", "S"), pins, flip)
 
 
 def tgmux(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
@@ -296,7 +436,7 @@ def tgmux(c: RowCell, xc0: float, y, *, flip: bool = False) -> Placed:
     return _placed("tgmux", xs, ("R", "R"), pins, flip)
 
 
-BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux}
+BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux, "tgpair": tgpair, "tgon": tgon}
 
 
 # --------------------------------------------------------------- composition --
@@ -311,8 +451,7 @@ def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
     """
     r = _row()
     y = plan(wn, wp)
-    # spacing between blocks: Activ space, and Metal1 space between widened bars
-    gap = snap(max(R["Act.b"], R["M1.b"] + 2 * (r.pin_width - R["M1.a"] / 2 - END_EXT)))
+    gap = block_gap()
 
     def shares(p: Placed, pconn: dict, b: Placed, bconn: dict) -> bool:
         if p.ends[1] == "R" and b.ends[0] == "R":
