@@ -300,7 +300,8 @@ def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:
             out.append(f"| {peer} | {float(kc.attrs['area']):.2f} | (building block of the kit "
                        f"serialiser; see reports/thesis_detff.md) | - | - |")
     out.append("")
-    if first and not spec.sequential:
+    # area x delay at the natural load: the drive families of issue 13 (a delay cell wants delay)
+    if first and not spec.sequential and re.match(r"sg13g2_(mux2|einvn|ebufn)_", spec.kit_peer[0]):
         out += _natural_section(spec, lib, kit, area, first)
     return out
 
