@@ -34,7 +34,9 @@ ifneq ($(filter-out undefined,$(origin PLATFORM)),)
 endif
 
 FLINTMUX_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-FLINTMUX_LEFS    := $(sort $(wildcard $(FLINTMUX_HOME)/cells/flintmux_*/flintmux_*.lef))
+# row cells only: the pad-pitch slices (flintmux_*slice_*) are CLASS BLOCK macros with no
+# Liberty, placed beside the pads by flintmux.block.padstack, not by the row flow
+FLINTMUX_LEFS    := $(sort $(foreach l,$(wildcard $(FLINTMUX_HOME)/cells/flintmux_*/flintmux_*.lef),$(if $(findstring slice_,$(notdir $(l))),,$(l))))
 FLINTMUX_CELLS   := $(basename $(notdir $(FLINTMUX_LEFS)))
 FLINTMUX_GDS     := $(foreach c,$(FLINTMUX_CELLS),$(FLINTMUX_HOME)/build/gds/$(c).gds)
 FLINTMUX_CDLS    := $(foreach c,$(FLINTMUX_CELLS),$(FLINTMUX_HOME)/cells/$(c)/$(c).cdl)
