@@ -234,7 +234,9 @@ into `build/datasheets/` (`python -m flintmux.views.datasheet --pictures`; not c
 sg13g2_dlygate4sd1/2/3 (`bench/delay_sizing.py` schematic sweep, `bench/delay_vs_kit.py`;
 `bench/tunable_sizing.py` sizes the not-yet-drawn current-starved delay), the
 thesis flip-flop bench (Table 4.4 shape), the PRBS7 eye bench, the routed block,
-and the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md).
+the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md)
+and its wiring budget (`python -m bench.sermux_wiring`, reports/sermux_wiring.md: which extracted
+nets' capacitance costs the rate, and the rate at every wiring capacitor scaled x0.5 / x0.4 / x0).
 `make check` runs the eye bench on each serialiser at the rate its datasheet claims
 (cells/<name>/eye_claim.toml), typ and slow, beside the kit-built `kitref_sermux_ebufn`,
 and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py).
