@@ -441,7 +441,8 @@ BLOCKS = {"inv": inv, "cinv": cinv, "tgmux": tgmux, "tgpair": tgpair, "tgon": tg
 
 # --------------------------------------------------------------- composition --
 def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
-            pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = ()) -> RowCell:
+            pins: dict[str, tuple[str, str]], outputs: tuple[str, ...] = (),
+            quiet: tuple[str, ...] = ()) -> RowCell:
     """Place stages left to right and join their nets on Metal2.
 
     stages: (block kind, block params, {block pin: net}); params may hold
@@ -486,15 +487,22 @@ def compose(name: str, stages: list[tuple], *, wn: float, wp: float,
             lst = nets.setdefault(net, [])
             lst.extend(b.pins[k] for k in keys if b.pins[k] not in lst)
     tracks = m2_tracks(y)
-    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]))
+    route_m2(c, nets, tracks, n_up=sum(1 for t in tracks if t > y["ya"]), quiet=quiet)
     for pin, (idx, bp) in pins.items():
         c.label(pin, "Metal1", blocks[int(idx)].pins[bp], "OUTPUT" if pin in outputs else "INPUT")
     return c
 
 
+AVOID: tuple = ("ckl0", "ckl1", "CKB")   # inverted clocks: kept off the quiet nets' neighbour tracks
+
+
 def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
-             n_up: int | None = None) -> dict[str, float]:
-    """Join each net's bars by a horizontal Metal2 track and one Via1 per bar."""
+             n_up: int | None = None, quiet: tuple[str, ...] = ()) -> dict[str, float]:
+    """Join each net's bars by a horizontal Metal2 track and one Via1 per bar.
+
+    ``quiet`` nets are routed first, on the outermost track of each band (one Metal2
+    neighbour, the rail on the other side), and the tracks beside them stay empty
+    where they run: a fast net kept off its neighbours' coupling."""
     v = R["V1.a"] / 2
     m2h = R["M2.a"] / 2
     ext = v + R["V1.c"] + 0.0                # Metal2 end beyond the outer vias (V1 enclosure)
@@ -504,17 +512,28 @@ def route_m2(c: RowCell, nets: dict[str, list[Box]], tracks: list[float],
     busy: dict[float, list[tuple[float, float]]] = {t: [] for t in tracks}
     used: dict[str, float] = {}
     order = sorted((n for n in nets if len(nets[n]) > 1),
-                   key=lambda n: (min(b[0] for b in nets[n]), n))
+                   key=lambda n: (n not in quiet, min(b[0] for b in nets[n]), n))
+    qruns: list = []
+    avoid = set(AVOID)
+    pitch = min((b - a for a, b in zip(sorted(tracks), sorted(tracks)[1:])), default=0.0)
     def reach(b, t):
         return b[1] + v + R["V1.c1"] <= t + 1e-9 and t <= b[3] - v - R["V1.c1"] + 1e-9
 
     def place(net, bars):
         xs = [snap((b[0] + b[2]) / 2) for b in bars]
         lo, hi = min(xs) - ext, max(xs) + ext
-        for t in tracks:
+        order_t = tracks
+        if net in quiet:    # outermost first: the top of the upper band, the bottom of the lower
+            order_t = sorted(tracks[:n_up], reverse=True) + sorted(tracks[n_up:])
+        for t in order_t:
+            if net in avoid and any(0 < abs(u - t) <= pitch + 1e-9 and hi > a and lo < z
+                                    for u, a, z in qruns):
+                continue
             if all(reach(b, t) for b in bars) and \
                     all(hi + R["M2.b"] <= a or lo >= z + R["M2.b"] for a, z in busy[t]):
                 busy[t].append((lo, hi))
+                if net in quiet:
+                    qruns.append((t, lo, hi))
                 c.rect("Metal2", lo, t - m2h, hi, t + m2h)
                 for xv in xs:
                     c.rect("Via1", xv - v, t - v, xv + v, t + v)

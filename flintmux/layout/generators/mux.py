@@ -32,9 +32,11 @@ def _nf(nf: int) -> int:
 # Serialiser device groups (issue 12): (fingers or parallel blocks, wn, wp per finger, um).
 # Chosen by bench/sermux_sizing.py (reports/sermux_sizing.md); the CDL repeats them.
 SERMUX_SIZES = {
+    "cbi": (6, 0.74, 1.12),    # CK pin -> ckn, the clock input buffer's first inverter (CK pin ~ the kit's)
+    "cbo": (12, 0.74, 1.12),   # ckn -> cki, the local driver that owns the internal clock wire
     "ckb": (2, 0.74, 0.90),    # CK -> CKB inverter (narrow P: CKB rise matched to CKD's)
-    "ckd": (2, 0.64, 0.90),    # CK -> CKD always-on transmission gates
-    "ckl": (2, 0.74, 1.12),    # CK -> a latch's own complement clock (one per latch)
+    "ckd": (1, 0.64, 0.90),    # CK -> CKD always-on transmission gates
+    "ckl": (1, 0.74, 1.12),    # CK -> a latch's own complement clock (one per latch)
     "di": (1, 0.74, 1.12),     # D -> latch input inverter (hold margin, light D pin)
     "li": (2, 0.64, 0.90),     # latch input (C2MOS), parallel blocks
     "lk": (1, 0.30, 0.30),     # latch keeper (clocked, weak)
@@ -43,7 +45,15 @@ SERMUX_SIZES = {
     "odrv": (2, 0.74, 0.90),   # yn -> Y, the drive (narrow P: equal rise and fall)
 }
 # drive 2: one more output finger; wins from about 40 fF (reports/eye.md)
-SERMUX_X2 = {"odrv": (3, 0.74, 0.90)}
+SERMUX_X2 = {"odrv": (3, 0.74, 0.80)}
+
+
+# The internal clock cki on the outermost Metal2 tracks (one Metal2 neighbour, the rail on the
+# other side) and its inverted nets kept off the tracks beside it; the clock inverters' input
+# bars low, so cki carries little wiring (reports/sermux_wiring.md).
+CK_IN: dict = {"in_bar": "low"}
+CKB_IN: dict = {"in_bar": "low"}
+QUIET: tuple = ("cki",)
 
 
 def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = WP):
@@ -79,23 +89,25 @@ def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = 
     def w(g):
         return {"wn": sz[g][1], "wp": sz[g][2]}
 
-    def inv(g, flip=False):
-        return {"nf": sz[g][0], **w(g), "flip": flip}
+    def inv(g, flip=False, **kw):
+        return {"nf": sz[g][0], **w(g), "flip": flip, **kw}
 
     nli = sz["li"][0]
     li = {"clock_out": True, **w("li")}
     # (on while CK=1, on while CK=0) for latch i: EN is the NMOS gate, ENB the PMOS gate
-    lat = {i: ({"EN": "CK", "ENB": f"ckl{i}"}, {"EN": f"ckl{i}", "ENB": "CK"}) for i in (0, 1)}
+    lat = {i: ({"EN": "cki", "ENB": f"ckl{i}"}, {"EN": f"ckl{i}", "ENB": "cki"}) for i in (0, 1)}
     # flips make neighbouring rail columns (and the latch input/keeper outputs) shared
     named = [
         ("di0", ("inv", inv("di"), {"A": "D0", "Y": "d0b"})),
-        ("ckl0", ("inv", inv("ckl", True), {"A": "CK", "Y": "ckl0"})),
+        ("ckl0", ("inv", inv("ckl", True, **CK_IN), {"A": "cki", "Y": "ckl0"})),
         *[("li0", ("cinv", {**li, "flip": i % 2 == 0}, {"A": "d0b", "Y": "l0", **lat[0][1]}))
           for i in range(nli)],
         ("lk0", ("cinv", {**w("lk"), "flip": nli % 2 == 0}, {"A": "l0b", "Y": "l0", **lat[0][0]})),
         ("lf0", ("inv", inv("lf"), {"A": "l0", "Y": "l0b"})),
-        ("ckb", ("inv", inv("ckb"), {"A": "CK", "Y": "CKB"})),
-        *[("ckd", ("tgon", w("ckd"), {"A": "CK", "Y": "CKD"})) for _ in range(sz["ckd"][0])],
+        ("cbi", ("inv", inv("cbi"), {"A": "CK", "Y": "ckn"})),
+        ("cbo", ("inv", inv("cbo"), {"A": "ckn", "Y": "cki"})),
+        ("ckb", ("inv", inv("ckb", **CKB_IN), {"A": "cki", "Y": "CKB"})),
+        *[("ckd", ("tgon", w("ckd"), {"A": "cki", "Y": "CKD"})) for _ in range(sz["ckd"][0])],
         *[("tg", ("tgpair", w("tg"), {"A0": "l0b", "A1": "l1b", "Y": "yn",
                                       "N1": "CKD", "P1": "CKB", "N2": "CKB", "P2": "CKD"}))
           for _ in range(sz["tg"][0])],
@@ -104,9 +116,9 @@ def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = 
         ("lk1", ("cinv", {**w("lk"), "flip": nli % 2 == 1}, {"A": "l1b", "Y": "l1", **lat[1][1]})),
         *[("li1", ("cinv", {**li, "flip": i % 2 == 1}, {"A": "d1b", "Y": "l1", **lat[1][0]}))
           for i in range(nli)],
-        ("ckl1", ("inv", inv("ckl"), {"A": "CK", "Y": "ckl1"})),
+        ("ckl1", ("inv", inv("ckl", **CK_IN), {"A": "cki", "Y": "ckl1"})),
         ("di1", ("inv", inv("di", True), {"A": "D1", "Y": "d1b"})),
     ]
     idx = {k: str(i) for i, (k, _) in enumerate(named)}
-    pins = {"D0": (idx["di0"], "A"), "D1": (idx["di1"], "A"), "CK": (idx["ckb"], "A"), "Y": (idx["odrv"], "Y")}
-    return compose(name, [st for _, st in named], wn=wn, wp=wp, pins=pins, outputs=("Y",))
+    pins = {"D0": (idx["di0"], "A"), "D1": (idx["di1"], "A"), "CK": (idx["cbi"], "A"), "Y": (idx["odrv"], "Y")}
+    return compose(name, [st for _, st in named], wn=wn, wp=wp, pins=pins, outputs=("Y",), quiet=QUIET)
