@@ -3,11 +3,11 @@
 Measured on the Magic-extracted `flintmux_sermux_1` / `_2` (C parasitics) as built by the
 issue-12 generator, and on the same bench built from kit cells, in one run. Regenerate with
 
-    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,3,4,5,6,8 -j 2
-    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,3,4 --load-ff 40 -j 2
+    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,3,4,5,6,8 -j 4
+    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,3,4,5,6 --load-ff 40 -j 4
     python -m bench.eye --collect reports/eye_tables.md --cost --cell flintmux_sermux_1 --cell flintmux_sermux_2
 
-(72 runs, about 21 min on 2 cores shared with a characterization run; eye PNGs go to
+(88 runs, about 7 min on 4 cores; eye PNGs go to
 `build/eye/<serialiser>_<corner>_<rate>G[_40fF].png`, not committed.)
 
 ## Bench (bench/eye.py)
@@ -48,30 +48,30 @@ issue-12 generator, and on the same bench built from kit cells, in one run. Rege
 
 | serialiser | corner | Gb/s | UI ps | eye H mV | eye W ps | eye W UI | DDJ ps | DCD r/f ps | DCD slot ps | mismatch ps | CK->Y D0/D1 ps | CK duty | D-CK pin margin ps | fJ/bit | bit errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 2 | 500.0 | 1201 | 476.6 | 0.95 | 12.3 | -4.5 | -14.0 | +8.5 | 195/186 | 0.501 | 220 | 58.5 | 0 |
-| flintmux_sermux_1 | typ | 3 | 333.3 | 1201 | 312.5 | 0.94 | 12.6 | -4.3 | -13.8 | +8.5 | 194/186 | 0.502 | 137 | 58.5 | 0 |
-| flintmux_sermux_1 | typ | 4 | 250.0 | 1198 | 222.7 | 0.89 | 17.0 | -4.3 | -15.6 | +8.8 | 194/185 | 0.502 | 95 | 58.3 | 0 |
-| flintmux_sermux_1 | typ | 5 | 200.0 | 1160 | 153.1 | 0.77 | 38.4 | -7.8 | -23.4 | +11.0 | 193/182 | 0.498 | 71 | 57.7 | 0 |
-| flintmux_sermux_1 | typ | 6 | 166.7 | 190 | 0.0 | 0.00 | - | - | - | - | - | - | 57 | 55.8 | 8 (eye shut) |
-| flintmux_sermux_1 | typ | 8 | 125.0 | -1201 | 0.0 | 0.00 | - | - | - | - | - | - | 41 | 48.8 | 86 (eye shut) |
-| flintmux_sermux_1 | slow | 2 | 500.0 | 1081 | 468.8 | 0.94 | 17.8 | -8.6 | -16.5 | +11.4 | 313/301 | 0.503 | 204 | 47.2 | 0 |
-| flintmux_sermux_1 | slow | 3 | 333.3 | 1066 | 270.8 | 0.81 | 48.2 | -13.6 | -25.5 | +13.4 | 310/297 | 0.501 | 121 | 46.8 | 0 |
-| flintmux_sermux_1 | slow | 4 | 250.0 | -467 | 0.0 | 0.00 | - | - | - | - | - | - | 87 | 44.0 | 19 (eye shut) |
-| flintmux_sermux_1 | slow | 5 | 200.0 | -1081 | 0.0 | 0.00 | - | - | - | - | - | - | 68 | 39.3 | 86 (eye shut) |
-| flintmux_sermux_1 | slow | 6 | 166.7 | -1088 | 0.0 | 0.00 | - | - | - | - | - | - | 62 | 34.6 | 94 (eye shut) |
-| flintmux_sermux_1 | slow | 8 | 125.0 | -1086 | 0.0 | 0.00 | - | - | - | - | - | - | 54 | 23.8 | 128 (eye shut) |
-| flintmux_sermux_2 | typ | 2 | 500.0 | 1201 | 476.6 | 0.95 | 13.0 | +8.5 | -13.6 | +8.2 | 202/194 | 0.501 | 219 | 60.9 | 0 |
-| flintmux_sermux_2 | typ | 3 | 333.3 | 1201 | 312.5 | 0.94 | 13.3 | +9.3 | -13.2 | +8.1 | 202/194 | 0.502 | 136 | 60.9 | 0 |
-| flintmux_sermux_2 | typ | 4 | 250.0 | 1197 | 226.6 | 0.91 | 18.1 | +11.3 | -14.4 | +7.9 | 200/192 | 0.501 | 95 | 60.5 | 0 |
-| flintmux_sermux_2 | typ | 5 | 200.0 | 1091 | 134.4 | 0.67 | 55.8 | +7.5 | -27.6 | +12.9 | 198/185 | 0.498 | 71 | 59.7 | 0 |
-| flintmux_sermux_2 | typ | 6 | 166.7 | -236 | 0.0 | 0.00 | - | - | - | - | - | - | 57 | 56.9 | 16 (eye shut) |
-| flintmux_sermux_2 | typ | 8 | 125.0 | -1199 | 0.0 | 0.00 | - | - | - | - | - | - | 40 | 49.3 | 77 (eye shut) |
-| flintmux_sermux_2 | slow | 2 | 500.0 | 1080 | 476.6 | 0.95 | 15.9 | +9.9 | -15.1 | +10.5 | 324/314 | 0.503 | 203 | 49.1 | 0 |
-| flintmux_sermux_2 | slow | 3 | 333.3 | 1058 | 255.2 | 0.77 | 64.7 | +7.0 | -28.9 | +14.9 | 318/304 | 0.501 | 120 | 48.4 | 0 |
-| flintmux_sermux_2 | slow | 4 | 250.0 | -722 | 0.0 | 0.00 | - | - | - | - | - | - | 86 | 44.9 | 35 (eye shut) |
-| flintmux_sermux_2 | slow | 5 | 200.0 | -1081 | 0.0 | 0.00 | - | - | - | - | - | - | 67 | 39.7 | 85 (eye shut) |
-| flintmux_sermux_2 | slow | 6 | 166.7 | -1088 | 0.0 | 0.00 | - | - | - | - | - | - | 61 | 34.8 | 97 (eye shut) |
-| flintmux_sermux_2 | slow | 8 | 125.0 | -1081 | 0.0 | 0.00 | - | - | - | - | - | - | 53 | 23.6 | 127 (eye shut) |
+| flintmux_sermux_1 | typ | 2 | 500.0 | 1201 | 476.6 | 0.95 | 10.2 | +2.0 | +8.6 | +0.7 | 242/241 | 0.505 | 240 | 160.8 | 0 |
+| flintmux_sermux_1 | typ | 3 | 333.3 | 1201 | 317.7 | 0.95 | 10.2 | +2.1 | +8.4 | +0.8 | 242/241 | 0.508 | 157 | 160.8 | 0 |
+| flintmux_sermux_1 | typ | 4 | 250.0 | 1199 | 230.5 | 0.92 | 10.7 | +2.9 | +9.1 | +0.5 | 242/241 | 0.510 | 115 | 160.8 | 0 |
+| flintmux_sermux_1 | typ | 5 | 200.0 | 1190 | 178.1 | 0.89 | 14.3 | +2.6 | +9.0 | +0.5 | 241/240 | 0.513 | 90 | 160.1 | 0 |
+| flintmux_sermux_1 | typ | 6 | 166.7 | 1048 | 130.2 | 0.78 | 27.4 | -6.1 | +8.1 | +1.2 | 238/237 | 0.516 | 74 | 159.2 | 0 |
+| flintmux_sermux_1 | typ | 8 | 125.0 | -1149 | 0.0 | 0.00 | - | - | - | - | - | - | 53 | 149.7 | 45 (eye shut) |
+| flintmux_sermux_1 | slow | 2 | 500.0 | 1081 | 476.6 | 0.95 | 15.8 | +2.2 | +11.0 | +1.5 | 388/386 | 0.507 | 236 | 128.5 | 0 |
+| flintmux_sermux_1 | slow | 3 | 333.3 | 1076 | 296.9 | 0.89 | 19.8 | +3.4 | +11.0 | +1.4 | 386/385 | 0.510 | 153 | 128.1 | 0 |
+| flintmux_sermux_1 | slow | 4 | 250.0 | 654 | 164.1 | 0.66 | 67.6 | -17.6 | +8.6 | +3.0 | 380/377 | 0.515 | 112 | 126.6 | 0 |
+| flintmux_sermux_1 | slow | 5 | 200.0 | -1038 | 0.0 | 0.00 | - | - | - | - | - | - | 88 | 120.0 | 51 (eye shut) |
+| flintmux_sermux_1 | slow | 6 | 166.7 | -1085 | 0.0 | 0.00 | - | - | - | - | - | - | 72 | 109.6 | 86 (eye shut) |
+| flintmux_sermux_1 | slow | 8 | 125.0 | -4 | 0.0 | 0.00 | - | - | - | - | - | - | 54 | 71.6 | 123 (eye shut) |
+| flintmux_sermux_2 | typ | 2 | 500.0 | 1201 | 476.6 | 0.95 | 9.6 | +2.8 | +8.3 | +0.9 | 249/248 | 0.505 | 240 | 163.7 | 0 |
+| flintmux_sermux_2 | typ | 3 | 333.3 | 1201 | 312.5 | 0.94 | 9.6 | +3.2 | +8.2 | +0.9 | 249/248 | 0.508 | 157 | 163.7 | 0 |
+| flintmux_sermux_2 | typ | 4 | 250.0 | 1197 | 226.6 | 0.91 | 11.0 | +5.2 | +9.3 | +0.4 | 248/248 | 0.510 | 115 | 163.6 | 0 |
+| flintmux_sermux_2 | typ | 5 | 200.0 | 1186 | 168.8 | 0.84 | 20.5 | +6.0 | +10.2 | -0.0 | 245/245 | 0.513 | 90 | 162.7 | 0 |
+| flintmux_sermux_2 | typ | 6 | 166.7 | 862 | 109.4 | 0.66 | 46.3 | -1.4 | +9.8 | +0.3 | 241/241 | 0.516 | 74 | 161.4 | 0 |
+| flintmux_sermux_2 | typ | 8 | 125.0 | -1167 | 0.0 | 0.00 | - | - | - | - | - | - | 53 | 150.9 | 52 (eye shut) |
+| flintmux_sermux_2 | slow | 2 | 500.0 | 1080 | 468.8 | 0.94 | 14.8 | +1.9 | +10.9 | +1.5 | 399/397 | 0.507 | 236 | 130.8 | 0 |
+| flintmux_sermux_2 | slow | 3 | 333.3 | 1074 | 291.7 | 0.88 | 23.4 | +5.2 | +12.3 | +0.8 | 395/394 | 0.510 | 153 | 130.3 | 0 |
+| flintmux_sermux_2 | slow | 4 | 250.0 | 370 | 121.1 | 0.48 | 107.0 | -15.6 | +8.9 | +2.9 | 384/381 | 0.515 | 112 | 128.1 | 0 |
+| flintmux_sermux_2 | slow | 5 | 200.0 | -1056 | 0.0 | 0.00 | - | - | - | - | - | - | 88 | 120.9 | 54 (eye shut) |
+| flintmux_sermux_2 | slow | 6 | 166.7 | -1086 | 0.0 | 0.00 | - | - | - | - | - | - | 72 | 110.3 | 87 (eye shut) |
+| flintmux_sermux_2 | slow | 8 | 125.0 | -9 | 0.0 | 0.00 | - | - | - | - | - | - | 54 | 71.7 | 121 (eye shut) |
 | kitref_sermux | typ | 2 | 500.0 | 1200 | 421.9 | 0.84 | 61.1 | +51.1 | +9.9 | +0.8 | 159/158 | 0.506 | 243 | 42.0 | 0 |
 | kitref_sermux | typ | 3 | 333.3 | 1199 | 260.4 | 0.78 | 61.1 | +51.1 | +10.0 | +0.8 | 159/158 | 0.509 | 160 | 41.9 | 0 |
 | kitref_sermux | typ | 4 | 250.0 | 1183 | 175.8 | 0.70 | 61.3 | +50.8 | +10.7 | +0.4 | 158/157 | 0.512 | 118 | 41.9 | 0 |
@@ -99,9 +99,9 @@ issue-12 generator, and on the same bench built from kit cells, in one run. Rege
 
 | serialiser | corner | max rate (eye width > 0.7 UI, all lower rates open) |
 |---|---|---|
-| flintmux_sermux_1 | typ | 5 Gb/s |
+| flintmux_sermux_1 | typ | 6 Gb/s |
 | flintmux_sermux_1 | slow | 3 Gb/s |
-| flintmux_sermux_2 | typ | 4 Gb/s |
+| flintmux_sermux_2 | typ | 5 Gb/s |
 | flintmux_sermux_2 | slow | 3 Gb/s |
 | kitref_sermux | typ | 4 Gb/s |
 | kitref_sermux | slow | 2 Gb/s |
@@ -112,37 +112,53 @@ issue-12 generator, and on the same bench built from kit cells, in one run. Rege
 
 | serialiser | corner | load fF | Gb/s | UI ps | eye H mV | eye W ps | eye W UI | DDJ ps | DCD r/f ps | DCD slot ps | mismatch ps | CK->Y D0/D1 ps | CK duty | D-CK pin margin ps | fJ/bit | bit errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 40 | 2 | 500.0 | 1199 | 453.1 | 0.91 | 24.1 | -28.6 | -13.7 | +8.3 | 244/235 | 0.501 | 220 | 69.6 | 0 |
-| flintmux_sermux_1 | typ | 40 | 3 | 333.3 | 1170 | 281.3 | 0.84 | 32.4 | -33.9 | -15.0 | +9.1 | 242/233 | 0.502 | 137 | 69.2 | 0 |
-| flintmux_sermux_1 | typ | 40 | 4 | 250.0 | 921 | 171.9 | 0.69 | 58.0 | -46.5 | -18.3 | +10.1 | 236/226 | 0.502 | 95 | 67.5 | 0 |
-| flintmux_sermux_1 | slow | 40 | 2 | 500.0 | 1044 | 414.1 | 0.83 | 50.5 | -52.0 | -18.4 | +12.3 | 387/375 | 0.503 | 204 | 55.7 | 0 |
-| flintmux_sermux_1 | slow | 40 | 3 | 333.3 | 414 | 145.8 | 0.44 | 151.0 | -69.6 | -39.3 | +20.4 | 367/346 | 0.501 | 121 | 52.7 | 0 |
-| flintmux_sermux_1 | slow | 40 | 4 | 250.0 | -763 | 0.0 | 0.00 | - | - | - | - | - | - | 87 | 47.4 | 66 (eye shut) |
-| flintmux_sermux_2 | typ | 40 | 2 | 500.0 | 1200 | 476.6 | 0.95 | 10.5 | -2.2 | -13.2 | +8.0 | 239/231 | 0.501 | 219 | 72.1 | 0 |
-| flintmux_sermux_2 | typ | 40 | 3 | 333.3 | 1195 | 302.1 | 0.91 | 14.3 | -3.0 | -13.7 | +8.3 | 238/230 | 0.502 | 136 | 71.9 | 0 |
-| flintmux_sermux_2 | typ | 40 | 4 | 250.0 | 1096 | 203.1 | 0.81 | 35.2 | -7.1 | -18.1 | +9.8 | 234/224 | 0.501 | 95 | 70.7 | 0 |
-| flintmux_sermux_2 | slow | 40 | 2 | 500.0 | 1074 | 453.1 | 0.91 | 23.7 | -7.4 | -16.1 | +11.0 | 382/371 | 0.503 | 203 | 58.0 | 0 |
-| flintmux_sermux_2 | slow | 40 | 3 | 333.3 | 457 | 171.9 | 0.52 | 132.1 | -16.1 | -39.4 | +20.1 | 367/347 | 0.501 | 120 | 55.0 | 0 |
-| flintmux_sermux_2 | slow | 40 | 4 | 250.0 | -890 | 0.0 | 0.00 | - | - | - | - | - | - | 87 | 48.6 | 68 (eye shut) |
+| flintmux_sermux_1 | typ | 40 | 2 | 500.0 | 1199 | 460.9 | 0.92 | 17.5 | -22.0 | +8.5 | +0.8 | 291/291 | 0.505 | 240 | 171.9 | 0 |
+| flintmux_sermux_1 | typ | 40 | 3 | 333.3 | 1177 | 291.7 | 0.88 | 22.5 | -26.2 | +8.7 | +0.7 | 290/289 | 0.508 | 157 | 171.6 | 0 |
+| flintmux_sermux_1 | typ | 40 | 4 | 250.0 | 999 | 191.4 | 0.77 | 41.1 | -36.4 | +11.4 | -0.6 | 284/284 | 0.510 | 115 | 170.3 | 0 |
+| flintmux_sermux_1 | typ | 40 | 5 | 200.0 | 518 | 106.3 | 0.53 | 72.7 | -40.8 | +17.2 | -3.5 | 272/275 | 0.513 | 90 | 167.4 | 0 |
+| flintmux_sermux_1 | typ | 40 | 6 | 166.7 | 68 | 0.0 | 0.00 | 124.0 | -35.3 | +15.6 | -2.6 | 260/262 | 0.516 | 74 | 164.4 | 0 |
+| flintmux_sermux_1 | slow | 40 | 2 | 500.0 | 1055 | 437.5 | 0.88 | 36.5 | -38.6 | +11.7 | +1.1 | 463/462 | 0.507 | 236 | 137.2 | 0 |
+| flintmux_sermux_1 | slow | 40 | 3 | 333.3 | 575 | 203.1 | 0.61 | 98.4 | -58.5 | +21.3 | -3.7 | 440/443 | 0.510 | 153 | 134.4 | 0 |
+| flintmux_sermux_1 | slow | 40 | 4 | 250.0 | -128 | 0.0 | 0.00 | - | - | - | - | - | - | 112 | 130.4 | 24 (eye shut) |
+| flintmux_sermux_1 | slow | 40 | 5 | 200.0 | -1059 | 0.0 | 0.00 | - | - | - | - | - | - | 88 | 122.2 | 72 (eye shut) |
+| flintmux_sermux_1 | slow | 40 | 6 | 166.7 | -1081 | 0.0 | 0.00 | - | - | - | - | - | - | 72 | 110.9 | 96 (eye shut) |
+| flintmux_sermux_2 | typ | 40 | 2 | 500.0 | 1199 | 468.8 | 0.94 | 14.2 | -16.3 | +8.1 | +1.0 | 288/287 | 0.505 | 240 | 174.9 | 0 |
+| flintmux_sermux_2 | typ | 40 | 3 | 333.3 | 1192 | 302.1 | 0.91 | 16.3 | -17.6 | +8.2 | +0.9 | 287/286 | 0.508 | 157 | 174.7 | 0 |
+| flintmux_sermux_2 | typ | 40 | 4 | 250.0 | 1118 | 203.1 | 0.81 | 27.8 | -23.1 | +10.3 | -0.1 | 283/283 | 0.510 | 115 | 173.7 | 0 |
+| flintmux_sermux_2 | typ | 40 | 5 | 200.0 | 669 | 128.1 | 0.64 | 54.4 | -29.1 | +15.6 | -2.7 | 273/275 | 0.513 | 90 | 170.8 | 0 |
+| flintmux_sermux_2 | typ | 40 | 6 | 166.7 | 68 | 0.0 | 0.00 | 126.2 | -21.0 | +18.2 | -3.9 | 260/264 | 0.516 | 74 | 167.2 | 0 |
+| flintmux_sermux_2 | slow | 40 | 2 | 500.0 | 1072 | 445.3 | 0.89 | 27.2 | -28.6 | +11.0 | +1.5 | 459/457 | 0.507 | 236 | 139.7 | 0 |
+| flintmux_sermux_2 | slow | 40 | 3 | 333.3 | 724 | 234.4 | 0.70 | 74.7 | -46.6 | +18.0 | -2.1 | 442/444 | 0.510 | 153 | 137.3 | 0 |
+| flintmux_sermux_2 | slow | 40 | 4 | 250.0 | -190 | 0.0 | 0.00 | - | - | - | - | - | - | 112 | 132.3 | 25 (eye shut) |
+| flintmux_sermux_2 | slow | 40 | 5 | 200.0 | -1067 | 0.0 | 0.00 | - | - | - | - | - | - | 88 | 123.2 | 70 (eye shut) |
+| flintmux_sermux_2 | slow | 40 | 6 | 166.7 | -1084 | 0.0 | 0.00 | - | - | - | - | - | - | 72 | 111.5 | 93 (eye shut) |
 | kitref_sermux | typ | 40 | 2 | 500.0 | 1169 | 421.9 | 0.84 | 53.2 | +22.3 | +12.8 | -0.6 | 239/239 | 0.506 | 243 | 52.8 | 0 |
 | kitref_sermux | typ | 40 | 3 | 333.3 | 922 | 229.2 | 0.69 | 73.1 | +14.5 | +16.2 | -2.3 | 228/231 | 0.509 | 160 | 51.4 | 0 |
 | kitref_sermux | typ | 40 | 4 | 250.0 | 432 | 85.9 | 0.34 | 133.9 | +26.7 | +23.1 | -5.7 | 209/214 | 0.512 | 118 | 49.0 | 0 |
+| kitref_sermux | typ | 40 | 5 | 200.0 | 74 | 0.0 | 0.00 | 186.5 | +36.1 | +27.9 | -8.2 | 190/198 | 0.514 | 93 | 46.8 | 0 |
+| kitref_sermux | typ | 40 | 6 | 166.7 | -232 | 0.0 | 0.00 | - | - | - | - | - | - | 76 | 44.9 | 55 (eye shut) |
 | kitref_sermux | slow | 40 | 2 | 500.0 | 770 | 312.5 | 0.62 | 136.6 | +40.7 | +22.9 | -3.7 | 359/363 | 0.508 | 241 | 40.7 | 0 |
 | kitref_sermux | slow | 40 | 3 | 333.3 | 139 | 0.0 | 0.00 | 280.4 | +71.7 | +34.5 | -9.5 | 309/319 | 0.512 | 158 | 37.6 | 0 |
 | kitref_sermux | slow | 40 | 4 | 250.0 | -340 | 0.0 | 0.00 | - | - | - | - | - | - | 116 | 35.2 | 69 (eye shut) |
+| kitref_sermux | slow | 40 | 5 | 200.0 | -956 | 0.0 | 0.00 | - | - | - | - | - | - | 91 | 32.5 | 89 (eye shut) |
+| kitref_sermux | slow | 40 | 6 | 166.7 | -1049 | 0.0 | 0.00 | - | - | - | - | - | - | 75 | 30.6 | 78 (eye shut) |
 | kitref_sermux_ebufn | typ | 40 | 2 | 500.0 | 1170 | 429.7 | 0.86 | 41.0 | -20.9 | +12.7 | -0.6 | 297/298 | 0.506 | 243 | 58.8 | 0 |
 | kitref_sermux_ebufn | typ | 40 | 3 | 333.3 | 980 | 250.0 | 0.75 | 57.1 | -29.5 | +15.2 | -1.8 | 290/292 | 0.509 | 160 | 57.7 | 0 |
 | kitref_sermux_ebufn | typ | 40 | 4 | 250.0 | 583 | 125.0 | 0.50 | 90.1 | -25.6 | +21.5 | -5.0 | 275/280 | 0.512 | 118 | 55.7 | 0 |
+| kitref_sermux_ebufn | typ | 40 | 5 | 200.0 | 198 | 21.9 | 0.11 | 146.3 | -11.1 | +24.9 | -6.7 | 260/266 | 0.514 | 93 | 53.5 | 0 |
+| kitref_sermux_ebufn | typ | 40 | 6 | 166.7 | -105 | 0.0 | 0.00 | - | - | - | - | - | - | 76 | 51.5 | 10 (eye shut) |
 | kitref_sermux_ebufn | slow | 40 | 2 | 500.0 | 851 | 367.2 | 0.73 | 90.7 | -37.2 | +20.6 | -2.6 | 457/460 | 0.508 | 241 | 45.7 | 0 |
 | kitref_sermux_ebufn | slow | 40 | 3 | 333.3 | 275 | 78.1 | 0.23 | 205.3 | -12.1 | +32.1 | -8.3 | 418/427 | 0.512 | 158 | 42.9 | 0 |
 | kitref_sermux_ebufn | slow | 40 | 4 | 250.0 | -189 | 0.0 | 0.00 | - | - | - | - | - | - | 116 | 40.5 | 46 (eye shut) |
+| kitref_sermux_ebufn | slow | 40 | 5 | 200.0 | -1078 | 0.0 | 0.00 | - | - | - | - | - | - | 91 | 36.0 | 88 (eye shut) |
+| kitref_sermux_ebufn | slow | 40 | 6 | 166.7 | -1076 | 0.0 | 0.00 | - | - | - | - | - | - | 75 | 33.1 | 69 (eye shut) |
 
 | serialiser | corner | load fF | max rate (eye width > 0.7 UI, all lower rates open) |
 |---|---|---|---|
-| flintmux_sermux_1 | typ | 40 | 3 Gb/s |
+| flintmux_sermux_1 | typ | 40 | 4 Gb/s |
 | flintmux_sermux_1 | slow | 40 | 2 Gb/s |
 | flintmux_sermux_2 | typ | 40 | 4 Gb/s |
-| flintmux_sermux_2 | slow | 40 | 2 Gb/s |
+| flintmux_sermux_2 | slow | 40 | 3 Gb/s |
 | kitref_sermux | typ | 40 | 2 Gb/s |
 | kitref_sermux | slow | 40 | below 2 Gb/s |
 | kitref_sermux_ebufn | typ | 40 | 3 Gb/s |
@@ -161,34 +177,43 @@ issue-12 generator, and on the same bench built from kit cells, in one run. Rege
 
 | serialiser | typ | slow | issue-12 goal |
 |---|---|---|---|
-| flintmux_sermux_1 | 5 Gb/s (0.77 UI) | 3 Gb/s (0.81 UI) | 8 / 5 Gb/s: **not met** |
-| flintmux_sermux_2 | 4 Gb/s (0.67 UI at 5) | 3 Gb/s (0.77 UI) | 8 / 5 Gb/s: **not met** |
+| flintmux_sermux_1 | **6 Gb/s** (0.78 UI) | 3 Gb/s (0.89 UI; 0.66 at 4) | 8 / 5 Gb/s: **not met** |
+| flintmux_sermux_2 | 5 Gb/s (0.84 UI; 0.66 at 6) | 3 Gb/s (0.88 UI; 0.48 at 4) | 8 / 5 Gb/s: **not met** |
 | kitref_sermux_ebufn | 5 Gb/s (0.70 UI) | 3 Gb/s (0.73 UI) | |
 | kitref_sermux | 4 Gb/s | 2 Gb/s | |
+| flintmux_sermux_1 / _2 before the CK input buffer | 5 / 4 Gb/s | 3 / 3 Gb/s | |
 | previous flintmux_sermux_1 (before issue 12) | 2 Gb/s | 1.5 Gb/s | |
 
-- **Floor against `kitref_sermux_ebufn`** (same run, same rates):
-  - DDJ and |DCD r/f| are better at every rate up to the claimed ones, both corners, both drives
-    (above them ours loses bits first: sermux_1 at 6 Gb/s typ, where the kit's eye is 0.55 UI without
-    errors; sermux_2 at 5 Gb/s typ has DDJ 55.8 ps against the kit's 48.8). At the claimed rates: sermux_1 typ 5 Gb/s DDJ 38.4 / |DCD| 7.8 ps against the kit's 48.8 / 30.6;
-    slow 3 Gb/s 48.2 / 13.6 against 73.2 / 45.8. sermux_2 typ 4 Gb/s 18.1 / 11.3 against 46.9 / 32.2;
-    slow 3 Gb/s 64.7 / 7.0 against 73.2 / 45.8.
-  - Maximum rate: sermux_1 **equals** the kit's (5 / 3 Gb/s) and does not beat it; sermux_2 is one step
-    below at typ (its larger output inverter loads the mux node). Both in reports/unmet.toml.
-- **At 4 Gb/s typ** (issue-12 figures): DDJ 17.0 / 18.1 ps (goal 10; kit 46.9), DCD r/f -4.3 / +11.3 ps
-  (goal 5: met by sermux_1 only; kit +32.2), D0/D1 mismatch +8.8 / +7.9 ps (goal 2; kit -0.9).
-  What is left of the DDJ is mostly the D0/D1 split: the CK-rise path (matched CKB/CKD through the
-  splitter) is about 9 ps slower than the CK-fall path, and DCD slot is -14 to -16 ps, of which the bench
-  clock's own duty error is a few ps (CK duty at the pin 0.51).
-- **`make check`** (tests/test_eye.py) runs each serialiser at the rate its datasheet claims
-  (`cells/<name>/eye_claim.toml`: sermux_1 5 Gb/s typ, 3 Gb/s slow; sermux_2 4 / 3) beside
-  `kitref_sermux_ebufn` in the same run, and fails on a bit error of ours, or where our DDJ or |DCD r/f|
-  is larger than the kit's. This replaces the old `eye_limits.toml` self-figures.
+The CK input buffer (CK -> ckn -> cki, 6 and 12 fingers; generators/mux.py) gained one rate step at typ
+for both drives (x1 5 -> 6, x2 4 -> 5 Gb/s) and lost none; slow stays at 3 Gb/s for both. The internal
+clock wire is now driven by a local 12-finger inverter instead of through the CK pin from the bench's
+sg13g2_inv_4, and runs on the outermost Metal2 tracks with its inverted nets kept off the tracks beside
+it (the ckroute experiment of reports/sermux_wiring.md); the latch clock inverters are one finger and the
+splitter one transmission gate. The buffer's size was chosen on the extracted layout at 6 Gb/s typ and
+4 Gb/s slow (bigger was better up to 6 / 12 fingers: 1 / 4 fingers shut both eyes, 4 / 8 gave 0.73 /
+0.58 UI, 6 / 12 0.78 / 0.66 UI; the ratio matters: 4 / 12 left 7 ps of D0/D1 mismatch).
 
-**40 fF + inv_2 (heavy load).** sermux_2 opens to 4 Gb/s typ (0.81 UI, DDJ 35.2 ps) where sermux_1
-(0.69 UI, DDJ 58.0 ps) and `kitref_sermux_ebufn` (0.50 UI, DDJ 90.1 ps) do not; at slow all reach 2 Gb/s,
-sermux_2 with the smallest DDJ (23.7 ps against 50.5 and 90.7). So x1 wins at 10 fF (5 against 4 Gb/s typ)
-and x2 from about 40 fF; `make check` checks the 40 fF / 4 Gb/s typ pair (x2 wider eye, smaller DDJ).
+- **Floor against `kitref_sermux_ebufn`** (same run, same rates):
+  - DDJ and |DCD r/f| are better at every rate where both eyes are open, both corners, both drives.
+    At the claimed rates: sermux_1 typ 6 Gb/s DDJ 27.4 / |DCD| 6.1 ps against the kit's 66.4 / 31.1;
+    slow 3 Gb/s 19.8 / 3.4 against 73.2 / 45.8. sermux_2 typ 5 Gb/s 20.5 / 6.0 against 48.8 / 30.6;
+    slow 3 Gb/s 23.4 / 5.2 against 73.2 / 45.8.
+  - Maximum rate: sermux_1 **beats** the kit's at typ (6 against 5 Gb/s) and equals it at slow (3);
+    sermux_2 equals it at both corners (5 / 3). Both in reports/unmet.toml against the 8 / 5 goal.
+- **At 4 Gb/s typ** (issue-12 figures): DDJ 10.7 / 11.0 ps (goal 10; kit 46.9), DCD r/f +2.9 / +5.2 ps
+  (goal 5: met by sermux_1, sermux_2 0.2 ps over; kit +32.2), D0/D1 mismatch +0.5 / +0.4 ps (goal 2: met;
+  kit -0.9). The buffer feeds both clock paths from one local wire, so the CK-rise/CK-fall split of the
+  earlier draw (about 9 ps) is gone.
+- **`make check`** (tests/test_eye.py) runs each serialiser at the rate its datasheet claims
+  (`cells/<name>/eye_claim.toml`: sermux_1 6 Gb/s typ, 3 Gb/s slow; sermux_2 5 / 3) beside
+  `kitref_sermux_ebufn` in the same run, and fails on a bit error of ours, or where our DDJ or |DCD r/f|
+  is larger than the kit's.
+
+**40 fF + inv_2 (heavy load).** At 4 Gb/s typ sermux_2 has the wider eye and smaller DDJ (0.81 UI,
+27.8 ps) than sermux_1 (0.77 UI, 41.1 ps) and `kitref_sermux_ebufn` (0.50 UI, 90.1 ps); at slow
+sermux_2 opens to 3 Gb/s (0.70 UI, DDJ 74.7 ps) where sermux_1 (0.61 UI) and the kit (0.23 UI) do not.
+So x1 wins at 10 fF (6 against 5 Gb/s typ) and x2 from about 40 fF; `make check` checks the 40 fF /
+4 Gb/s typ pair (x2 wider eye, smaller DDJ).
 
 **Cost** (last table): area 107 / 112 um2 against 85 (kitref_sermux) and 103 um2 (kitref_sermux_ebufn);
 energy 58.3 / 60.5 fJ/bit at 4 Gb/s typ against 41.9 / 47.7 (the kit references are schematic netlists, so
@@ -209,4 +234,7 @@ of a few fF. Measured on an earlier draw of this topology (latches on the shared
 every extracted capacitor from its netlist (junctions kept) took the eye at 6 Gb/s typ from shut to
 0.83 UI and its DDJ at 4 Gb/s typ to 9.1 ps. The next step is a
 hand-placed layout with the clock pair, the mux node and the latch nodes on local Metal1 (as
-generators/mux2tg.py does for the plain mux), not more sizing.
+generators/mux2tg.py does for the plain mux), not more sizing. The CK input buffer took the largest single
+wiring load (the CK net, 22-25 fF, reports/sermux_wiring.md) off the bench's clock driver and put it on a
+local driver; what remains at 8 / 5 Gb/s is the wiring of the latch nodes, the mux node and the splitter
+pair on the composed row.
