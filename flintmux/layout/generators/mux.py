@@ -57,21 +57,26 @@ QUIET: tuple = ("cki",)
 
 
 def sermux(*, name: str, sizes: dict | None = None, wn: float = WN, wp: float = WP):
-    """Half-rate 2:1 serialiser (D0, D1, CK -> Y; issue 12 topology), left to right:
+    """Half-rate 2:1 serialiser (D0, D1, CK -> Y; issue 12 topology). The CK pin drives
+    only a clock input buffer (CK -> ckn -> cki, in the middle of the row); every clock
+    device below takes the internal clock cki, so a strong local inverter owns that wire
+    (it runs on the outermost Metal2 tracks, its inverted nets off the tracks beside it).
+    Left to right:
 
     * D0 -> d0b (input inverter: hold margin against the clock splitter's delay,
       and a light D pin);
     * latch 0: ckl0 = !CK (its own clock complement), a C2MOS input stage
       d0b -> l0 with the clock devices next to l0, transparent while CK=0, a
       weak clocked keeper, and the output inverter l0 -> l0b (= !D0);
-    * clock splitter: CKB = !CK (inverter) and CKD = CK (always-on transmission
+    * the clock input buffer CK -> ckn -> cki;
+    * clock splitter: CKB = !cki (inverter) and CKD = cki (always-on transmission
       gates), matched, so each mux gate opens on both halves at once;
     * the mux: transmission gates l0b -> yn while CK=1, l1b -> yn while CK=0
       (driven nodes, never a storage node: no charge sharing);
     * yn -> Y, the drive;
     * latch 1, mirrored, transparent while CK=1.
 
-    CKB/CKD run only from the splitter to the mux beside it; the latches take CK
+    CKB/CKD run only from the splitter to the mux beside it; the latches take cki
     and their own complement, so no long clock pair loads the splitter.
     sizes: group -> (count, wn, wp) overriding SERMUX_SIZES: inverter fingers, or
     parallel blocks for ckd, li and tg (their strips at most the cell plan's).
