@@ -11,8 +11,12 @@ Figure per cell and corner:
 * natural load: 10 fF per unit of drive (datasheet convention: x1 10 fF, x2 20 fF,
   x4 40 fF, x16 160 fF; the drive is the name suffix);
 * delay: the data arc (mux A0->X, tri-state A->Y / kit A->Z), mean of cell_rise and
-  cell_fall at 100 ps input slew and the natural load, bilinear in the NLDM tables
-  (flintmux.libread.lookup, extrapolating like STA beyond the last index);
+  cell_fall at 100 ps input slew and the natural load on the net, bilinear in the NLDM
+  tables (flintmux.libread.lookup, extrapolating like STA beyond the last index). Like
+  OpenSTA, the table is read at the net's load plus the driving pin's own capacitance
+  (driver_cap: the kit's einvn/ebufn Z pins carry one and index their tables by it; ours
+  and the kit's other cells carry none). Reading the kit tri-state tables at the bare load
+  made them 29-39 % faster than OpenSTA computes (bench/kit_liberty_check.py);
 * area x delay (um2 x ps) against the best kit cell of the family at the same load (the
   one with the lowest area x delay there: sg13g2_mux2_1/_2, sg13g2_einvn_2/4/8,
   sg13g2_ebufn_2/4/8). Goal: ratio <= 1 at typ and slow; moonshot <= 0.8;
@@ -93,9 +97,25 @@ def drive_of(cell: str) -> int:
     return int(m.group(1))
 
 
+def driver_cap(lib, cell: str, out: str, kind: str) -> float:
+    """pF that STA adds to the net for the driving pin itself: OpenSTA counts every pin's
+    capacitance on the net, the driver's too (rise_capacitance for a rising output,
+    fall_capacitance for a falling one, else capacitance). The kit's tri-state cells carry
+    a Z pin capacitance and index their tables by it (einvn_2 index 0.00556 = 0.001 +
+    rise_capacitance 0.00456; bench/kit_liberty_check.py); a pin without one adds 0."""
+    pin = L.cell(lib, cell).sub("pin", out)
+    if not pin:
+        raise FlowError(f"{cell}: no pin {out} in {lib.name}")
+    a = pin[0].attrs
+    v = a.get("rise_capacitance" if kind == "cell_rise" else "fall_capacitance", a.get("capacitance", 0.0))
+    return float(v)
+
+
 def mean_delay(lib, cell: str, out: str, rel: str, load_pf: float, slew_ns: float = SLEW_NS) -> float:
-    """Mean of cell_rise and cell_fall, ps."""
-    v = [L.delay(lib, cell, out, rel, k, slew_ns, load_pf) for k in ("cell_rise", "cell_fall")]
+    """Mean of cell_rise and cell_fall, ps, with ``load_pf`` on the net and the table read at
+    load_pf + the driver's own pin capacitance, as OpenSTA reads it (driver_cap)."""
+    v = [L.delay(lib, cell, out, rel, k, slew_ns, load_pf + driver_cap(lib, cell, out, k))
+         for k in ("cell_rise", "cell_fall")]
     if any(x is None for x in v):
         raise FlowError(f"{cell}: no {rel}->{out} cell_rise/cell_fall tables in {lib.name}")
     return 1000.0 * (v[0] + v[1]) / 2
