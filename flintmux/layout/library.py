@@ -12,6 +12,7 @@ from typing import Callable
 
 from flintmux.errors import FlowError
 from flintmux.layout.generators.tinv import tinv
+from flintmux.layout.generators.tbufnn import tbufnn
 from flintmux.layout.generators.tristate import tristate
 from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
 from flintmux.layout.generators.mux2tg import mux2tg1
@@ -83,8 +84,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              dict(fingers=3, wn=0.86, wp=1.20, n_te=1, n_pre=1, output="A"),
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_4",)),
-    CellSpec("flintmux_tbuf_16", tristate,
-             dict(fingers=9, a_fingers=20, wn=0.83, wp=1.17, n_te=2, n_pre=6),
+    CellSpec("flintmux_tbuf_16", tbufnn, dict(fingers=8, wn=0.86, wp=1.20),
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_8",)),
     # --- muxes (issue 5) ---
