@@ -50,22 +50,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tbuf_16) {
-    area : 83.4624;
-    cell_leakage_power : 3232;
+    area : 38.1024;
+    cell_leakage_power : 1160;
     leakage_power () {
-      value : 5259;
+      value : 2411;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 3430;
+      value : 473.8;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 2534;
+      value : 1456;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 1705;
+      value : 297.8;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06274, 0.08281, 0.1501, 0.3251, 0.7178", \
-            "0.09365, 0.1136, 0.181, 0.3557, 0.7477", \
-            "0.1469, 0.1682, 0.236, 0.4116, 0.8044", \
-            "0.2482, 0.2722, 0.3432, 0.5177, 0.9098", \
-            "0.3247, 0.3515, 0.4267, 0.6017, 0.9932" \
+            "0.06061, 0.08013, 0.1329, 0.264, 0.558", \
+            "0.0876, 0.1071, 0.1601, 0.2914, 0.5852", \
+            "0.1363, 0.1606, 0.2161, 0.3484, 0.6425", \
+            "0.2272, 0.2662, 0.3356, 0.4693, 0.7635", \
+            "0.296, 0.349, 0.4381, 0.5806, 0.8783" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02304, 0.04679, 0.1398, 0.391, 0.9565", \
-            "0.02349, 0.04703, 0.1398, 0.3911, 0.9566", \
-            "0.02873, 0.05103, 0.1408, 0.3915, 0.9566", \
-            "0.04364, 0.06494, 0.1481, 0.3923, 0.9568", \
-            "0.05778, 0.07968, 0.1601, 0.3966, 0.9578" \
+            "0.01862, 0.03725, 0.1062, 0.2966, 0.7277", \
+            "0.02005, 0.03793, 0.1064, 0.2966, 0.7278", \
+            "0.03134, 0.04691, 0.1103, 0.298, 0.7276", \
+            "0.0595, 0.07716, 0.1285, 0.3039, 0.731", \
+            "0.08663, 0.1082, 0.1581, 0.3193, 0.7383" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06856, 0.08549, 0.1359, 0.2637, 0.5506", \
-            "0.09832, 0.115, 0.1658, 0.2927, 0.5779", \
-            "0.1499, 0.1679, 0.2204, 0.3492, 0.6347", \
-            "0.2425, 0.2642, 0.3214, 0.4507, 0.7357", \
-            "0.3079, 0.3329, 0.3955, 0.5275, 0.8123" \
+            "0.06731, 0.08608, 0.1311, 0.2328, 0.4568", \
+            "0.09321, 0.1118, 0.157, 0.259, 0.4833", \
+            "0.141, 0.1634, 0.2119, 0.3161, 0.5407", \
+            "0.2326, 0.2661, 0.3271, 0.4348, 0.6603", \
+            "0.3046, 0.3495, 0.4269, 0.5453, 0.7757" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02058, 0.03816, 0.1025, 0.2768, 0.6701", \
-            "0.02086, 0.03852, 0.1027, 0.2773, 0.6702", \
-            "0.0253, 0.04262, 0.1046, 0.2776, 0.6701", \
-            "0.04063, 0.05725, 0.1146, 0.2802, 0.6707", \
-            "0.05544, 0.07318, 0.1282, 0.287, 0.6722" \
+            "0.01965, 0.03463, 0.08437, 0.2195, 0.5302", \
+            "0.02066, 0.03528, 0.08461, 0.2197, 0.5303", \
+            "0.03136, 0.04464, 0.0906, 0.2223, 0.5304", \
+            "0.05587, 0.07177, 0.1109, 0.2317, 0.5359", \
+            "0.08056, 0.09974, 0.139, 0.2508, 0.5461" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01734, 0.03452, 0.101, 0.2752, 0.6667", \
-            "0.02909, 0.06092, 0.13, 0.3038, 0.6953", \
-            "0.01906, 0.08608, 0.2081, 0.3914, 0.7827", \
-            "-0.1407, 0.02188, 0.3059, 0.6678, 1.131", \
-            "-0.4404, -0.1739, 0.2714, 0.8272, 1.513" \
+            "0.08414, 0.1031, 0.1554, 0.2863, 0.5803", \
+            "0.1082, 0.1273, 0.1801, 0.3123, 0.6048", \
+            "0.1426, 0.1618, 0.2145, 0.3461, 0.6391", \
+            "0.2054, 0.2258, 0.2789, 0.4106, 0.7034", \
+            "0.2493, 0.2715, 0.3259, 0.4573, 0.7502" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.0124, 0.04087, 0.1384, 0.391, 0.9566", \
-            "0.02948, 0.05549, 0.1395, 0.3914, 0.9566", \
-            "0.06556, 0.1115, 0.1887, 0.3983, 0.9565", \
-            "0.1814, 0.2593, 0.4091, 0.6246, 1.039", \
-            "0.3092, 0.4223, 0.6385, 0.9325, 1.35" \
+            "0.01979, 0.03819, 0.1065, 0.2966, 0.7278", \
+            "0.01986, 0.03824, 0.1067, 0.2971, 0.7278", \
+            "0.02026, 0.03856, 0.1066, 0.2971, 0.7277", \
+            "0.02278, 0.04048, 0.1076, 0.2971, 0.7278", \
+            "0.02635, 0.04349, 0.1089, 0.2975, 0.728" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04198, 0.05805, 0.1075, 0.2345, 0.5198", \
-            "0.06914, 0.08622, 0.1358, 0.2631, 0.5476", \
-            "0.1068, 0.1289, 0.1808, 0.3083, 0.5927", \
-            "0.1644, 0.2004, 0.2646, 0.3938, 0.6785", \
-            "0.1967, 0.246, 0.3269, 0.464, 0.753" \
+            "0.07235, 0.09087, 0.1357, 0.2373, 0.4616", \
+            "0.0935, 0.1122, 0.1572, 0.2592, 0.4834", \
+            "0.1314, 0.1541, 0.2029, 0.3065, 0.5308", \
+            "0.208, 0.2419, 0.3033, 0.4129, 0.6385", \
+            "0.2638, 0.3082, 0.3845, 0.5054, 0.7385" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.041, 0.03883, 0.1021, 0.2768, 0.6702", \
-            "0.02766, 0.03998, 0.1025, 0.2773, 0.6701", \
-            "0.03648, 0.04712, 0.1043, 0.2771, 0.6702", \
-            "0.0653, 0.07529, 0.1209, 0.282, 0.671", \
-            "0.09393, 0.1046, 0.1473, 0.2976, 0.6792" \
+            "0.02096, 0.03596, 0.08497, 0.2196, 0.5302", \
+            "0.02164, 0.03633, 0.08519, 0.2198, 0.5303", \
+            "0.02984, 0.0439, 0.09045, 0.2222, 0.5304", \
+            "0.05298, 0.0675, 0.1097, 0.2326, 0.5352", \
+            "0.07531, 0.09161, 0.1342, 0.2526, 0.548" \
           );
         }
       }
@@ -180,44 +180,44 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02691, 0.02691, 0.02691, 0.02691, 0.02691", \
-            "0.04979, 0.04979, 0.04979, 0.04979, 0.04979", \
-            "0.08301, 0.08301, 0.08301, 0.08301, 0.08301", \
-            "0.1398, 0.1398, 0.1398, 0.1398, 0.1398", \
-            "0.1782, 0.1782, 0.1782, 0.1782, 0.1782" \
+            "0.02818, 0.02818, 0.02818, 0.02818, 0.02818", \
+            "0.05535, 0.05535, 0.05535, 0.05535, 0.05535", \
+            "0.09318, 0.09318, 0.09318, 0.09318, 0.09318", \
+            "0.1543, 0.1543, 0.1543, 0.1543, 0.1543", \
+            "0.192, 0.192, 0.192, 0.192, 0.192" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.0154, 0.0154, 0.0154, 0.0154, 0.0154", \
-            "0.03667, 0.03667, 0.03667, 0.03667, 0.03667", \
-            "0.08764, 0.08764, 0.08764, 0.08764, 0.08764", \
-            "0.2388, 0.2388, 0.2388, 0.2388, 0.2388", \
-            "0.4091, 0.4091, 0.4091, 0.4091, 0.4091" \
+            "0.01556, 0.01556, 0.01556, 0.01556, 0.01556", \
+            "0.03989, 0.03989, 0.03989, 0.03989, 0.03989", \
+            "0.09903, 0.09903, 0.09903, 0.09903, 0.09903", \
+            "0.283, 0.283, 0.283, 0.283, 0.283", \
+            "0.4948, 0.4948, 0.4948, 0.4948, 0.4948" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.005342, 0.005342, 0.005342, 0.005342, 0.005342", \
-            "0.005861, 0.005861, 0.005861, 0.005861, 0.005861", \
-            "0.01178, 0.01178, 0.01178, 0.01178, 0.01178", \
-            "0.04574, 0.04574, 0.04574, 0.04574, 0.04574", \
-            "0.09308, 0.09308, 0.09308, 0.09308, 0.09308" \
+            "0.05417, 0.05417, 0.05417, 0.05417, 0.05417", \
+            "0.07845, 0.07845, 0.07845, 0.07845, 0.07845", \
+            "0.1143, 0.1143, 0.1143, 0.1143, 0.1143", \
+            "0.1817, 0.1817, 0.1817, 0.1817, 0.1817", \
+            "0.2301, 0.2301, 0.2301, 0.2301, 0.2301" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01617, 0.01617, 0.01617, 0.01617, 0.01617", \
-            "0.07455, 0.07455, 0.07455, 0.07455, 0.07455", \
-            "0.2536, 0.2536, 0.2536, 0.2536, 0.2536", \
-            "0.981, 0.981, 0.981, 0.981, 0.981", \
-            "1.952, 1.952, 1.952, 1.952, 1.952" \
+            "0.02394, 0.02394, 0.02394, 0.02394, 0.02394", \
+            "0.02637, 0.02637, 0.02637, 0.02637, 0.02637", \
+            "0.03556, 0.03556, 0.03556, 0.03556, 0.03556", \
+            "0.06436, 0.06436, 0.06436, 0.06436, 0.06436", \
+            "0.09174, 0.09174, 0.09174, 0.09174, 0.09174" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1314, 0.1369, 0.1487, 0.1405, 0.1413", \
-            "0.1311, 0.1333, 0.1374, 0.1375, 0.1361", \
-            "0.1427, 0.1431, 0.1448, 0.1438, 0.1461", \
-            "0.2251, 0.218, 0.2129, 0.2125, 0.2127", \
-            "0.3475, 0.3339, 0.3194, 0.3131, 0.3104" \
+            "0.0459, 0.04954, 0.05237, 0.05185, 0.05197", \
+            "0.04338, 0.04569, 0.04856, 0.04974, 0.04985", \
+            "0.04986, 0.05083, 0.05322, 0.05543, 0.05659", \
+            "0.09195, 0.09173, 0.093, 0.09495, 0.0966", \
+            "0.1533, 0.1529, 0.1539, 0.1558, 0.1575" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1694, 0.167, 0.1666, 0.1769, 0.1786", \
-            "0.167, 0.169, 0.172, 0.1823, 0.1657", \
-            "0.182, 0.1818, 0.1839, 0.1867, 0.186", \
-            "0.2696, 0.2617, 0.2555, 0.254, 0.2547", \
-            "0.3945, 0.38, 0.3638, 0.3568, 0.3547" \
+            "0.08224, 0.08454, 0.08907, 0.08895, 0.08447", \
+            "0.08078, 0.0832, 0.0865, 0.08738, 0.08675", \
+            "0.08974, 0.08996, 0.09234, 0.09456, 0.09472", \
+            "0.1345, 0.1326, 0.1334, 0.1355, 0.137", \
+            "0.1961, 0.1941, 0.1947, 0.1967, 0.1986" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.07544, 0.07566, 0.07543, 0.07652, 0.07637", \
-            "0.0749, 0.07547, 0.07634, 0.07723, 0.07752", \
-            "0.0822, 0.08141, 0.08116, 0.08117, 0.08142", \
-            "0.1117, 0.1085, 0.1063, 0.1057, 0.1059", \
-            "0.1477, 0.1455, 0.1421, 0.1406, 0.1399" \
+            "0.08155, 0.08119, 0.08115, 0.08124, 0.08069", \
+            "0.08113, 0.08119, 0.0809, 0.08083, 0.08075", \
+            "0.08596, 0.08596, 0.08585, 0.08519, 0.08565", \
+            "0.1113, 0.1113, 0.1113, 0.1107, 0.1106", \
+            "0.1476, 0.1476, 0.1475, 0.1471, 0.147" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.07331, 0.07451, 0.07283, 0.07428, 0.07491", \
-            "0.07285, 0.07332, 0.07414, 0.07411, 0.07473", \
-            "0.07731, 0.07794, 0.07883, 0.07932, 0.08021", \
-            "0.1, 0.1008, 0.102, 0.1031, 0.1038", \
-            "0.1335, 0.1344, 0.1355, 0.1366, 0.1375" \
+            "0.08505, 0.08488, 0.08526, 0.08449, 0.08489", \
+            "0.08479, 0.08489, 0.08494, 0.08521, 0.08436", \
+            "0.09229, 0.09223, 0.09227, 0.09225, 0.09294", \
+            "0.1371, 0.1372, 0.1373, 0.1373, 0.1375", \
+            "0.2019, 0.202, 0.2022, 0.2024, 0.2025" \
           );
         }
       }
@@ -275,28 +275,28 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02756;
-      rise_capacitance : 0.02756;
-      rise_capacitance_range (0.02756, 0.02756);
-      fall_capacitance : 0.02756;
-      fall_capacitance_range (0.02756, 0.02756);
+      capacitance : 0.01779;
+      rise_capacitance : 0.01772;
+      rise_capacitance_range (0.01325, 0.0222);
+      fall_capacitance : 0.01786;
+      fall_capacitance_range (0.01353, 0.0222);
       internal_power () {
         rise_power (scalar) {
-          values ("0.0569");
+          values ("-0.009987");
         }
         fall_power (scalar) {
-          values ("0.0953");
+          values ("0.01115");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02418;
-      rise_capacitance : 0.02418;
-      rise_capacitance_range (0.02098, 0.02737);
-      fall_capacitance : 0.02418;
-      fall_capacitance_range (0.02098, 0.02738);
+      capacitance : 0.01918;
+      rise_capacitance : 0.01917;
+      rise_capacitance_range (0.01789, 0.02046);
+      fall_capacitance : 0.01918;
+      fall_capacitance_range (0.01789, 0.02046);
     }
   }
 }

@@ -50,22 +50,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tbuf_16) {
-    area : 83.4624;
-    cell_leakage_power : 6380;
+    area : 38.1024;
+    cell_leakage_power : 4173;
     leakage_power () {
-      value : 11630;
+      value : 5379;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 3225;
+      value : 3636;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 6053;
+      value : 4668;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 4614;
+      value : 3008;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1421, 0.1906, 0.3569, 0.793, 1.774", \
-            "0.1774, 0.2258, 0.3928, 0.8295, 1.809", \
-            "0.2744, 0.323, 0.4904, 0.9276, 1.907", \
-            "0.485, 0.5405, 0.7099, 1.147, 2.126", \
-            "0.6448, 0.7079, 0.8846, 1.32, 2.299" \
+            "0.1393, 0.184, 0.3107, 0.6332, 1.36", \
+            "0.1676, 0.212, 0.3392, 0.6629, 1.389", \
+            "0.2544, 0.3007, 0.4283, 0.7526, 1.479", \
+            "0.4413, 0.5073, 0.6446, 0.9694, 1.695", \
+            "0.5771, 0.6647, 0.8213, 1.145, 1.871" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.05005, 0.1086, 0.3357, 0.9453, 2.317", \
-            "0.05017, 0.1088, 0.336, 0.9454, 2.317", \
-            "0.05234, 0.1096, 0.3358, 0.9453, 2.317", \
-            "0.0712, 0.1247, 0.3392, 0.9455, 2.317", \
-            "0.09376, 0.1462, 0.3493, 0.9464, 2.317" \
+            "0.04227, 0.08609, 0.2535, 0.7142, 1.754", \
+            "0.04254, 0.08641, 0.2538, 0.7143, 1.754", \
+            "0.04947, 0.08999, 0.2543, 0.7143, 1.754", \
+            "0.09384, 0.1273, 0.2695, 0.719, 1.755", \
+            "0.1355, 0.1725, 0.2946, 0.7255, 1.76" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1538, 0.1952, 0.3165, 0.6278, 1.324", \
-            "0.1889, 0.2285, 0.3516, 0.6634, 1.359", \
-            "0.2855, 0.3256, 0.4492, 0.7611, 1.457", \
-            "0.4978, 0.5447, 0.6746, 0.9874, 1.683", \
-            "0.6559, 0.7108, 0.8492, 1.163, 1.859" \
+            "0.1615, 0.2059, 0.3142, 0.5654, 1.126", \
+            "0.1871, 0.2312, 0.3397, 0.592, 1.152", \
+            "0.2729, 0.318, 0.4274, 0.6804, 1.24", \
+            "0.4581, 0.5191, 0.641, 0.8979, 1.459", \
+            "0.595, 0.6711, 0.8107, 1.07, 1.631" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04521, 0.08687, 0.2394, 0.6512, 1.579", \
-            "0.0453, 0.08715, 0.2397, 0.6514, 1.579", \
-            "0.04694, 0.08832, 0.2399, 0.6514, 1.579", \
-            "0.06395, 0.1043, 0.248, 0.6525, 1.579", \
-            "0.08607, 0.1261, 0.2618, 0.6556, 1.58" \
+            "0.04709, 0.08223, 0.2011, 0.5278, 1.276", \
+            "0.04723, 0.08245, 0.2014, 0.5277, 1.276", \
+            "0.05357, 0.0857, 0.2023, 0.528, 1.276", \
+            "0.09652, 0.125, 0.2253, 0.5389, 1.28", \
+            "0.1338, 0.1669, 0.2555, 0.5495, 1.288" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03205, 0.07193, 0.2282, 0.6353, 1.549", \
-            "0.06162, 0.1048, 0.2607, 0.6679, 1.582", \
-            "0.0982, 0.1869, 0.3601, 0.7672, 1.681", \
-            "0.08799, 0.3041, 0.6787, 1.163, 2.077", \
-            "-0.0358, 0.3076, 0.9043, 1.632, 2.605" \
+            "0.1933, 0.235, 0.354, 0.6591, 1.343", \
+            "0.2265, 0.2684, 0.3882, 0.6924, 1.376", \
+            "0.3016, 0.3436, 0.4636, 0.7685, 1.452", \
+            "0.4465, 0.4892, 0.6093, 0.9139, 1.598", \
+            "0.5557, 0.6, 0.7208, 1.025, 1.709" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02711, 0.09775, 0.3325, 0.9454, 2.317", \
-            "0.04121, 0.1009, 0.3326, 0.9453, 2.317", \
-            "0.09025, 0.1593, 0.3456, 0.9454, 2.317", \
-            "0.237, 0.3792, 0.5865, 1.033, 2.317", \
-            "0.4104, 0.6132, 0.9047, 1.347, 2.423" \
+            "0.04561, 0.08918, 0.2546, 0.7144, 1.754", \
+            "0.04578, 0.08941, 0.255, 0.7144, 1.754", \
+            "0.04603, 0.08966, 0.255, 0.7144, 1.754", \
+            "0.04777, 0.09087, 0.2552, 0.7144, 1.754", \
+            "0.05155, 0.09352, 0.2561, 0.7145, 1.754" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.0943, 0.1308, 0.2486, 0.5528, 1.236", \
-            "0.1281, 0.1654, 0.283, 0.5876, 1.27", \
-            "0.2132, 0.2542, 0.3725, 0.6769, 1.359", \
-            "0.3685, 0.4289, 0.5559, 0.8599, 1.541", \
-            "0.4728, 0.553, 0.6971, 1, 1.681" \
+            "0.1716, 0.2148, 0.3216, 0.5691, 1.121", \
+            "0.2005, 0.2438, 0.3509, 0.5992, 1.15", \
+            "0.277, 0.3215, 0.429, 0.6776, 1.229", \
+            "0.4486, 0.5088, 0.6309, 0.8841, 1.435", \
+            "0.5776, 0.6548, 0.7951, 1.054, 1.606" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1037, 0.08842, 0.2388, 0.6512, 1.579", \
-            "0.05867, 0.08805, 0.2392, 0.6514, 1.579", \
-            "0.06349, 0.09373, 0.2399, 0.6513, 1.579", \
-            "0.1075, 0.1295, 0.2521, 0.6535, 1.579", \
-            "0.1533, 0.1741, 0.2774, 0.6587, 1.581" \
+            "0.05057, 0.08555, 0.2026, 0.5281, 1.276", \
+            "0.05061, 0.08578, 0.2028, 0.528, 1.276", \
+            "0.05443, 0.08753, 0.2036, 0.5282, 1.276", \
+            "0.08857, 0.1197, 0.2252, 0.5377, 1.279", \
+            "0.1264, 0.1576, 0.2543, 0.5502, 1.285" \
           );
         }
       }
@@ -180,44 +180,44 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.05048, 0.05048, 0.05048, 0.05048, 0.05048", \
-            "0.08494, 0.08494, 0.08494, 0.08494, 0.08494", \
-            "0.1454, 0.1454, 0.1454, 0.1454, 0.1454", \
-            "0.2621, 0.2621, 0.2621, 0.2621, 0.2621", \
-            "0.3411, 0.3411, 0.3411, 0.3411, 0.3411" \
+            "0.05198, 0.05198, 0.05198, 0.05198, 0.05198", \
+            "0.08767, 0.08767, 0.08767, 0.08767, 0.08767", \
+            "0.1616, 0.1616, 0.1616, 0.1616, 0.1616", \
+            "0.297, 0.297, 0.297, 0.297, 0.297", \
+            "0.3876, 0.3876, 0.3876, 0.3876, 0.3876" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02821, 0.02821, 0.02821, 0.02821, 0.02821", \
-            "0.04904, 0.04904, 0.04904, 0.04904, 0.04904", \
-            "0.1105, 0.1105, 0.1105, 0.1105, 0.1105", \
-            "0.2996, 0.2996, 0.2996, 0.2996, 0.2996", \
-            "0.4969, 0.4969, 0.4969, 0.4969, 0.4969" \
+            "0.03083, 0.03083, 0.03083, 0.03083, 0.03083", \
+            "0.04795, 0.04795, 0.04795, 0.04795, 0.04795", \
+            "0.1194, 0.1194, 0.1194, 0.1194, 0.1194", \
+            "0.3373, 0.3373, 0.3373, 0.3373, 0.3373", \
+            "0.5703, 0.5703, 0.5703, 0.5703, 0.5703" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01524, 0.01524, 0.01524, 0.01524, 0.01524", \
-            "0.006587, 0.006587, 0.006587, 0.006587, 0.006587", \
-            "-0.006848, -0.006848, -0.006848, -0.006848, -0.006848", \
-            "-0.05165, -0.05165, -0.05165, -0.05165, -0.05165", \
-            "-0.108, -0.108, -0.108, -0.108, -0.108" \
+            "0.1101, 0.1101, 0.1101, 0.1101, 0.1101", \
+            "0.1442, 0.1442, 0.1442, 0.1442, 0.1442", \
+            "0.216, 0.216, 0.216, 0.216, 0.216", \
+            "0.3581, 0.3581, 0.3581, 0.3581, 0.3581", \
+            "0.4625, 0.4625, 0.4625, 0.4625, 0.4625" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02367, 0.02367, 0.02367, 0.02367, 0.02367", \
-            "0.07474, 0.07474, 0.07474, 0.07474, 0.07474", \
-            "0.2384, 0.2384, 0.2384, 0.2384, 0.2384", \
-            "0.9025, 0.9025, 0.9025, 0.9025, 0.9025", \
-            "1.791, 1.791, 1.791, 1.791, 1.791" \
+            "0.04993, 0.04993, 0.04993, 0.04993, 0.04993", \
+            "0.05028, 0.05028, 0.05028, 0.05028, 0.05028", \
+            "0.05909, 0.05909, 0.05909, 0.05909, 0.05909", \
+            "0.09854, 0.09854, 0.09854, 0.09854, 0.09854", \
+            "0.1397, 0.1397, 0.1397, 0.1397, 0.1397" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.08283, 0.08644, 0.08717, 0.09021, 0.09343", \
-            "0.08283, 0.08934, 0.08394, 0.08523, 0.08592", \
-            "0.08074, 0.08213, 0.08476, 0.08541, 0.08634", \
-            "0.08704, 0.08772, 0.08927, 0.09103, 0.09227", \
-            "0.1008, 0.1003, 0.101, 0.1025, 0.1037" \
+            "0.03017, 0.03265, 0.03362, 0.03384, 0.03395", \
+            "0.02888, 0.03015, 0.03174, 0.03198, 0.03205", \
+            "0.02741, 0.02866, 0.03034, 0.03149, 0.03193", \
+            "0.03156, 0.03207, 0.03332, 0.03458, 0.03542", \
+            "0.03996, 0.03995, 0.0408, 0.04195, 0.0429" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1007, 0.1081, 0.1086, 0.109, 0.09461", \
-            "0.1015, 0.1103, 0.1092, 0.1067, 0.1056", \
-            "0.1015, 0.1034, 0.1065, 0.1076, 0.1073", \
-            "0.1091, 0.1097, 0.1116, 0.1137, 0.1148", \
-            "0.1237, 0.1228, 0.1232, 0.1246, 0.126" \
+            "0.04919, 0.05526, 0.05638, 0.05636, 0.05592", \
+            "0.05111, 0.05334, 0.0547, 0.0546, 0.05452", \
+            "0.05022, 0.05167, 0.05361, 0.05454, 0.05457", \
+            "0.05555, 0.05538, 0.05651, 0.05781, 0.05842", \
+            "0.06497, 0.06352, 0.06374, 0.06483, 0.06568" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04695, 0.04775, 0.04848, 0.04873, 0.04926", \
-            "0.04562, 0.04696, 0.04766, 0.04841, 0.04899", \
-            "0.04637, 0.04714, 0.04796, 0.04848, 0.04898", \
-            "0.0507, 0.05044, 0.05044, 0.05095, 0.0515", \
-            "0.05662, 0.05565, 0.05523, 0.05518, 0.05558" \
+            "0.04874, 0.05094, 0.05097, 0.05103, 0.05099", \
+            "0.05017, 0.05012, 0.05005, 0.05009, 0.05009", \
+            "0.05012, 0.05012, 0.05034, 0.05014, 0.05014", \
+            "0.05257, 0.05257, 0.05263, 0.0525, 0.0525", \
+            "0.05698, 0.05696, 0.05702, 0.05695, 0.05696" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.04576, 0.04864, 0.04297, 0.04845, 0.0489", \
-            "0.04637, 0.04635, 0.04701, 0.04762, 0.04829", \
-            "0.0459, 0.04647, 0.04737, 0.0483, 0.04901", \
-            "0.04803, 0.04865, 0.04967, 0.05057, 0.05122", \
-            "0.05232, 0.0528, 0.05362, 0.05458, 0.05534" \
+            "0.04934, 0.05362, 0.05356, 0.05325, 0.05364", \
+            "0.05255, 0.05263, 0.05249, 0.05231, 0.05231", \
+            "0.05261, 0.05262, 0.05264, 0.05274, 0.05274", \
+            "0.05624, 0.05624, 0.05625, 0.05626, 0.05626", \
+            "0.0637, 0.06372, 0.06371, 0.06374, 0.06374" \
           );
         }
       }
@@ -275,28 +275,28 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02499;
-      rise_capacitance : 0.02499;
-      rise_capacitance_range (0.02499, 0.02499);
-      fall_capacitance : 0.02499;
-      fall_capacitance_range (0.02499, 0.02499);
+      capacitance : 0.01647;
+      rise_capacitance : 0.01641;
+      rise_capacitance_range (0.01239, 0.02043);
+      fall_capacitance : 0.01653;
+      fall_capacitance_range (0.01263, 0.02043);
       internal_power () {
         rise_power (scalar) {
-          values ("0.03484");
+          values ("-0.006253");
         }
         fall_power (scalar) {
-          values ("0.05714");
+          values ("0.006941");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02226;
-      rise_capacitance : 0.02225;
-      rise_capacitance_range (0.01995, 0.02455);
-      fall_capacitance : 0.02226;
-      fall_capacitance_range (0.01996, 0.02456);
+      capacitance : 0.01743;
+      rise_capacitance : 0.01742;
+      rise_capacitance_range (0.01619, 0.01866);
+      fall_capacitance : 0.01743;
+      fall_capacitance_range (0.01619, 0.01866);
     }
   }
 }

@@ -50,22 +50,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_tbuf_16) {
-    area : 83.4624;
-    cell_leakage_power : 1406;
+    area : 38.1024;
+    cell_leakage_power : 732.2;
     leakage_power () {
-      value : 2104;
+      value : 1132;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1088;
+      value : 481.2;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1461;
+      value : 915.7;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 972.8;
+      value : 399.6;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.09193, 0.1231, 0.2292, 0.5067, 1.13", \
-            "0.1264, 0.1574, 0.2637, 0.5408, 1.164", \
-            "0.202, 0.234, 0.3407, 0.6197, 1.243", \
-            "0.348, 0.3852, 0.4951, 0.7725, 1.395", \
-            "0.4576, 0.4995, 0.6157, 0.8924, 1.515" \
+            "0.08775, 0.1165, 0.1976, 0.4036, 0.867", \
+            "0.1165, 0.145, 0.2265, 0.4326, 0.8958", \
+            "0.1853, 0.2175, 0.3008, 0.5079, 0.9711", \
+            "0.3126, 0.362, 0.4558, 0.6626, 1.126", \
+            "0.4055, 0.4711, 0.5843, 0.7934, 1.256" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03354, 0.07114, 0.2174, 0.6108, 1.496", \
-            "0.03362, 0.07123, 0.2175, 0.6109, 1.496", \
-            "0.03774, 0.07364, 0.2178, 0.611, 1.496", \
-            "0.0546, 0.08864, 0.2229, 0.6113, 1.496", \
-            "0.07211, 0.1058, 0.2338, 0.613, 1.497" \
+            "0.02689, 0.05537, 0.1637, 0.4615, 1.134", \
+            "0.02716, 0.05569, 0.1639, 0.4619, 1.134", \
+            "0.03804, 0.06277, 0.1661, 0.4617, 1.134", \
+            "0.07319, 0.0965, 0.1813, 0.4668, 1.137", \
+            "0.1041, 0.1323, 0.208, 0.4743, 1.14" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1011, 0.1263, 0.2002, 0.3872, 0.8074", \
-            "0.1342, 0.1587, 0.2336, 0.4216, 0.8405", \
-            "0.2096, 0.2354, 0.3116, 0.5, 0.919", \
-            "0.3528, 0.3842, 0.4664, 0.6556, 1.074", \
-            "0.4563, 0.4933, 0.5831, 0.7745, 1.193" \
+            "0.1038, 0.1319, 0.1991, 0.3509, 0.6866", \
+            "0.1303, 0.1582, 0.2255, 0.3778, 0.7134", \
+            "0.1989, 0.2298, 0.3002, 0.4535, 0.7891", \
+            "0.3272, 0.3711, 0.4532, 0.6098, 0.9471", \
+            "0.4254, 0.4811, 0.5804, 0.7437, 1.08" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02911, 0.05449, 0.1467, 0.3964, 0.9595", \
-            "0.02923, 0.05461, 0.147, 0.3964, 0.9595", \
-            "0.03229, 0.05762, 0.1483, 0.3967, 0.9595", \
-            "0.04901, 0.07352, 0.1578, 0.399, 0.9599", \
-            "0.06691, 0.09209, 0.172, 0.4037, 0.9605" \
+            "0.02988, 0.05178, 0.1241, 0.3206, 0.7726", \
+            "0.0301, 0.05211, 0.1244, 0.321, 0.7727", \
+            "0.04078, 0.06012, 0.1285, 0.3218, 0.7727", \
+            "0.07267, 0.09292, 0.1501, 0.3323, 0.7785", \
+            "0.1013, 0.1259, 0.1794, 0.346, 0.7833" \
           );
         }
       }
@@ -131,44 +131,44 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.02363, 0.051, 0.1563, 0.4317, 1.05", \
-            "0.04577, 0.08252, 0.1874, 0.4626, 1.081", \
-            "0.06114, 0.1404, 0.2814, 0.5569, 1.176", \
-            "-0.009035, 0.1746, 0.5044, 0.9234, 1.552", \
-            "-0.1983, 0.0983, 0.6141, 1.253, 2.051" \
+            "0.1238, 0.1517, 0.2318, 0.4371, 0.8983", \
+            "0.1543, 0.1823, 0.2625, 0.4675, 0.9278", \
+            "0.2071, 0.2352, 0.3158, 0.5217, 0.982", \
+            "0.3049, 0.3339, 0.4147, 0.6203, 1.081", \
+            "0.3773, 0.408, 0.4898, 0.6952, 1.155" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01776, 0.06368, 0.2157, 0.6109, 1.496", \
-            "0.03431, 0.07086, 0.2156, 0.6111, 1.496", \
-            "0.07476, 0.1304, 0.2424, 0.6111, 1.496", \
-            "0.1964, 0.3085, 0.4763, 0.7548, 1.511", \
-            "0.3412, 0.4873, 0.737, 1.089, 1.704" \
+            "0.02849, 0.05658, 0.164, 0.4616, 1.134", \
+            "0.02857, 0.05673, 0.1642, 0.4617, 1.134", \
+            "0.02887, 0.05701, 0.1643, 0.4616, 1.134", \
+            "0.03109, 0.0584, 0.1648, 0.4617, 1.134", \
+            "0.0348, 0.06136, 0.1657, 0.4621, 1.134" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.062, 0.08532, 0.1578, 0.3438, 0.7615", \
-            "0.09432, 0.1181, 0.1904, 0.3764, 0.7937", \
-            "0.1544, 0.1834, 0.2577, 0.4439, 0.8608", \
-            "0.2525, 0.298, 0.3831, 0.5691, 0.9857", \
-            "0.316, 0.3771, 0.48, 0.6694, 1.085" \
+            "0.1114, 0.1391, 0.2059, 0.3575, 0.6924", \
+            "0.1369, 0.1646, 0.2316, 0.3839, 0.7187", \
+            "0.1952, 0.2261, 0.2959, 0.4484, 0.7831", \
+            "0.3098, 0.3539, 0.4367, 0.5944, 0.9301", \
+            "0.3984, 0.4554, 0.5546, 0.721, 1.057" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06417, 0.05552, 0.1461, 0.3964, 0.9595", \
-            "0.03838, 0.05581, 0.1465, 0.3968, 0.9594", \
-            "0.04655, 0.06296, 0.1484, 0.3967, 0.9595", \
-            "0.08198, 0.09543, 0.1626, 0.3993, 0.96", \
-            "0.1171, 0.1309, 0.19, 0.4091, 0.9627" \
+            "0.03196, 0.0538, 0.1249, 0.3208, 0.7726", \
+            "0.03197, 0.05381, 0.1251, 0.3212, 0.7726", \
+            "0.03907, 0.05989, 0.1286, 0.3216, 0.7726", \
+            "0.06756, 0.08731, 0.149, 0.3321, 0.777", \
+            "0.09549, 0.1169, 0.1753, 0.3467, 0.7826" \
           );
         }
       }
@@ -180,44 +180,44 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.03476, 0.03476, 0.03476, 0.03476, 0.03476", \
-            "0.06252, 0.06252, 0.06252, 0.06252, 0.06252", \
-            "0.1092, 0.1092, 0.1092, 0.1092, 0.1092", \
-            "0.1891, 0.1891, 0.1891, 0.1891, 0.1891", \
-            "0.2421, 0.2421, 0.2421, 0.2421, 0.2421" \
+            "0.03605, 0.03605, 0.03605, 0.03605, 0.03605", \
+            "0.06881, 0.06881, 0.06881, 0.06881, 0.06881", \
+            "0.1225, 0.1225, 0.1225, 0.1225, 0.1225", \
+            "0.214, 0.214, 0.214, 0.214, 0.214", \
+            "0.2722, 0.2722, 0.2722, 0.2722, 0.2722" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.01783, 0.01783, 0.01783, 0.01783, 0.01783", \
-            "0.03906, 0.03906, 0.03906, 0.03906, 0.03906", \
-            "0.09577, 0.09577, 0.09577, 0.09577, 0.09577", \
-            "0.2576, 0.2576, 0.2576, 0.2576, 0.2576", \
-            "0.4321, 0.4321, 0.4321, 0.4321, 0.4321" \
+            "0.01963, 0.01963, 0.01963, 0.01963, 0.01963", \
+            "0.04212, 0.04212, 0.04212, 0.04212, 0.04212", \
+            "0.1055, 0.1055, 0.1055, 0.1055, 0.1055", \
+            "0.2967, 0.2967, 0.2967, 0.2967, 0.2967", \
+            "0.5079, 0.5079, 0.5079, 0.5079, 0.5079" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.008565, 0.008565, 0.008565, 0.008565, 0.008565", \
-            "0.0044, 0.0044, 0.0044, 0.0044, 0.0044", \
-            "-0.0008959, -0.0008959, -0.0008959, -0.0008959, -0.0008959", \
-            "-0.01533, -0.01533, -0.01533, -0.01533, -0.01533", \
-            "-0.03069, -0.03069, -0.03069, -0.03069, -0.03069" \
+            "0.0751, 0.0751, 0.0751, 0.0751, 0.0751", \
+            "0.1056, 0.1056, 0.1056, 0.1056, 0.1056", \
+            "0.1569, 0.1569, 0.1569, 0.1569, 0.1569", \
+            "0.2544, 0.2544, 0.2544, 0.2544, 0.2544", \
+            "0.3245, 0.3245, 0.3245, 0.3245, 0.3245" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186", \
-            "0.07301, 0.07301, 0.07301, 0.07301, 0.07301", \
-            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
-            "0.9305, 0.9305, 0.9305, 0.9305, 0.9305", \
-            "1.851, 1.851, 1.851, 1.851, 1.851" \
+            "0.03391, 0.03391, 0.03391, 0.03391, 0.03391", \
+            "0.03525, 0.03525, 0.03525, 0.03525, 0.03525", \
+            "0.04424, 0.04424, 0.04424, 0.04424, 0.04424", \
+            "0.07696, 0.07696, 0.07696, 0.07696, 0.07696", \
+            "0.1089, 0.1089, 0.1089, 0.1089, 0.1089" \
           );
         }
       }
@@ -227,22 +227,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1062, 0.1098, 0.1109, 0.1142, 0.1155", \
-            "0.1046, 0.1112, 0.1076, 0.1082, 0.109", \
-            "0.1048, 0.1062, 0.1087, 0.1127, 0.1139", \
-            "0.126, 0.1254, 0.1263, 0.1283, 0.1297", \
-            "0.1637, 0.1601, 0.1583, 0.1588, 0.1599" \
+            "0.03795, 0.04071, 0.04221, 0.0425, 0.04252", \
+            "0.03523, 0.03722, 0.03933, 0.03971, 0.04001", \
+            "0.03523, 0.03654, 0.03864, 0.0404, 0.04121", \
+            "0.04815, 0.04831, 0.04958, 0.05119, 0.05242", \
+            "0.06907, 0.06867, 0.06944, 0.07088, 0.07221" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.1325, 0.1371, 0.1379, 0.1409, 0.1385", \
-            "0.1308, 0.1361, 0.1354, 0.1279, 0.1364", \
-            "0.1324, 0.1341, 0.1371, 0.1405, 0.1418", \
-            "0.1569, 0.1556, 0.1561, 0.1578, 0.1589", \
-            "0.1964, 0.1919, 0.1891, 0.1894, 0.1899" \
+            "0.06618, 0.06953, 0.07076, 0.07218, 0.0699", \
+            "0.06412, 0.06666, 0.06889, 0.06871, 0.06857", \
+            "0.06528, 0.06646, 0.06889, 0.07076, 0.07091", \
+            "0.08039, 0.07931, 0.08027, 0.08196, 0.08287", \
+            "0.1024, 0.1001, 0.1002, 0.1016, 0.1031" \
           );
         }
       }
@@ -252,22 +252,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.06016, 0.0607, 0.06122, 0.06176, 0.0619", \
-            "0.05864, 0.05986, 0.06056, 0.06103, 0.06156", \
-            "0.06094, 0.06116, 0.06163, 0.06262, 0.06324", \
-            "0.07121, 0.0699, 0.06929, 0.06944, 0.06983", \
-            "0.08503, 0.08278, 0.08133, 0.08088, 0.08088" \
+            "0.06526, 0.06504, 0.0651, 0.06509, 0.06513", \
+            "0.06411, 0.06432, 0.06429, 0.06392, 0.0639", \
+            "0.06519, 0.06518, 0.06514, 0.06544, 0.06548", \
+            "0.07273, 0.07273, 0.07276, 0.07225, 0.07225", \
+            "0.08452, 0.0845, 0.08449, 0.08453, 0.08453" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
           values ( \
-            "0.05848, 0.0602, 0.0592, 0.06009, 0.05999", \
-            "0.05802, 0.0582, 0.05898, 0.05921, 0.05979", \
-            "0.05866, 0.05927, 0.0601, 0.06076, 0.06134", \
-            "0.06527, 0.06592, 0.06692, 0.06786, 0.0685", \
-            "0.0762, 0.0768, 0.07769, 0.07869, 0.0795" \
+            "0.06773, 0.06807, 0.06801, 0.06794, 0.06816", \
+            "0.06708, 0.06714, 0.06723, 0.06639, 0.06646", \
+            "0.06831, 0.06831, 0.06834, 0.06826, 0.06827", \
+            "0.08075, 0.08074, 0.08075, 0.0808, 0.08079", \
+            "0.1016, 0.1016, 0.1016, 0.1017, 0.1017" \
           );
         }
       }
@@ -275,28 +275,28 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02623;
-      rise_capacitance : 0.02623;
-      rise_capacitance_range (0.02623, 0.02623);
-      fall_capacitance : 0.02623;
-      fall_capacitance_range (0.02623, 0.02623);
+      capacitance : 0.01711;
+      rise_capacitance : 0.01704;
+      rise_capacitance_range (0.01281, 0.02128);
+      fall_capacitance : 0.01717;
+      fall_capacitance_range (0.01306, 0.02128);
       internal_power () {
         rise_power (scalar) {
-          values ("0.04436");
+          values ("-0.008001");
         }
         fall_power (scalar) {
-          values ("0.07358");
+          values ("0.008876");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02319;
-      rise_capacitance : 0.02319;
-      rise_capacitance_range (0.02044, 0.02593);
-      fall_capacitance : 0.02319;
-      fall_capacitance_range (0.02045, 0.02593);
+      capacitance : 0.01826;
+      rise_capacitance : 0.01826;
+      rise_capacitance_range (0.01699, 0.01952);
+      fall_capacitance : 0.01826;
+      fall_capacitance_range (0.01699, 0.01952);
     }
   }
 }

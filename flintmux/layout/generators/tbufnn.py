@@ -38,7 +38,7 @@ import math
 
 from flintmux.layout.draw import END_EXT, POLY_PAD, RowCell
 from flintmux.layout.generators.tristate import L_G, PAD_OFF, TIGHT, sect_plan
-from flintmux.layout.tech import RULES as R, snap
+from flintmux.layout.tech import GRID, RULES as R, snap
 from flintmux.layout.template import row as _row
 
 # a gate, then a pad abutting it, then the next gate: pad + Gat.b clear of that gate
@@ -218,9 +218,12 @@ def route(c: RowCell, cols, y, pads) -> None:
 
     # Metal2 tracks: T1 just clears the rail-side NMOS contacts' Metal1, then one pitch each
     pitch = snap(max(R["M2.a"] + R["M2.b"], R["V1.a"] + R["V1.b"]))
-    t1 = snap(y["nparts"]["bot"][1] + e + R["M1.b"] + vh)
+    n_bot = max(ext[x]["n"][1] for k, role, x in cols
+                if k == "c" and _ROLES[role][0] == "bot")      # top of the drawn rail-side cuts
+    t1 = snap(n_bot + e + R["M1.b"] + vh)
     t2, t3 = snap(t1 + pitch), snap(t1 + 2 * pitch)
-    top_ok = y["pparts"]["bot"][0] - e - R["M1.b"]            # below the rail-side PMOS Metal1
+    p_bot = min(ext[x]["p"][0] for k, role, x in cols if k == "c" and _ROLES[role][1] == "bot")
+    top_ok = snap(p_bot - e - R["M1.b"])                      # below the rail-side PMOS Metal1
     if t3 + vh > top_ok + 1e-9:
         raise ValueError(f"wn={y['n1'] - y['n0']:.2f}/wp={y['p1'] - y['p0']:.2f} um leave no room for "
                          "three Metal2 tracks between the rail-side contacts")
@@ -233,8 +236,12 @@ def route(c: RowCell, cols, y, pads) -> None:
         c.rect("Metal1", xc - hw, min(y0, y1), xc + hw, max(y0, y1))
 
     def via(net, xc, t, lo=None, hi=None):
-        """Via1 at (xc, t) on a Metal1 bar reaching from lo..hi (default: the via)."""
-        bar(xc, min(t - vh, lo if lo is not None else t), max(t + vh, hi if hi is not None else t))
+        """Via1 at (xc, t) on a Metal1 bar reaching from lo..hi (default: the via), grown
+        upwards to the Metal1 minimum area if shorter."""
+        y0 = min(t - vh, lo if lo is not None else t)
+        y1 = max(t + vh, hi if hi is not None else t)
+        h_min = math.ceil(R["M1.d"] / r.pin_width / GRID - 1e-9) * GRID
+        bar(xc, y0, max(y1, snap(y0 + h_min)))
         v = R["V1.a"] / 2
         c.rect("Via1", xc - v, t - v, xc + v, t + v)
         vias.setdefault(net, []).append(xc)

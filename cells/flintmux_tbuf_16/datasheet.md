@@ -15,16 +15,16 @@ Tri-state buffer, low-active enable TE_B, drive 16.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 26.23 / 24.99 |
-| TE_B | input | 23.19 / 22.26 |
+| A | input | 17.11 / 16.47 |
+| TE_B | input | 18.26 / 17.43 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 22.08 x 3.78 um = 83.46 um2 (46 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (37 gate fingers, total W 30.71 um), 4 sg13_lv_pmos (37 gate fingers, total W 43.29 um).
-- Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 10.08 x 3.78 um = 38.10 um2 (21 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 8 sg13_lv_nmos (18 gate fingers, total W 15.48 um), 8 sg13_lv_pmos (18 gate fingers, total W 21.60 um).
+- Drawn by `flintmux.layout.generators.tbufnn.tbufnn` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_tbuf_16](../../build/datasheets/flintmux_tbuf_16.png)
@@ -35,13 +35,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 102.9 / 112.1 | 30.0 / 26.8 | 151.8 / 164.1 |
-| TE_B -> Y | three_state_enable | 29.6 / 72.8 | 20.5 / 53.6 | 40.1 / 104.5 |
-| TE_B -> Y | three_state_disable | 45.9 / 6.9 | 26.4 / 40.5 | 64.4 / 11.8 |
+| A -> Y | combinational | 96.6 / 111.8 | 24.3 / 27.9 | 146.5 / 167.7 |
+| TE_B -> Y | three_state_enable | 133.5 / 119.1 | 25.9 / 29.9 | 202.7 / 179.2 |
+| TE_B -> Y | three_state_disable | 49.2 / 87.4 | 28.7 / 34.4 | 66.3 / 123.8 |
 
 ## Power
 
-- Leakage (mean over input states): 1406.0 pW typ, 6380.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 732.2 pW typ, 4173.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,5 +49,5 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 83.46 | A -> Y | 102.9 / 112.1 | 26.23 |
+| flintmux_tbuf_16 | 38.10 | A -> Y | 96.6 / 111.8 | 17.11 |
 | sg13g2_ebufn_8 | 45.36 | A -> Z | 82.8 / 87.7 | 5.77 |
