@@ -51,16 +51,17 @@ class Cand:
     label: str
     family: str                   # tinv | tbuf
     drive: int                    # 1, 4, 16
-    gen: str                      # "tristate" | "tinv" | "nandnor" (not drawn: area estimated)
+    gen: str                      # "tristate" | "tinv" | "tbufnn" | "nandnor" (not drawn: area estimated)
     params: dict = field(default_factory=dict)
 
     def area(self) -> float:
         if self.gen == "nandnor":
             return nandnor_area_estimate(**self.params)
+        from flintmux.layout.generators.tbufnn import tbufnn
         from flintmux.layout.generators.tinv import tinv
         from flintmux.layout.generators.tristate import tristate
         from flintmux.layout.template import row
-        make = tristate if self.gen == "tristate" else tinv
+        make = {"tristate": tristate, "tinv": tinv, "tbufnn": tbufnn}[self.gen]
         c = make(name="sizing", **self.params)
         r = row()
         return c.sites * r.site_width * r.height
@@ -70,6 +71,8 @@ class Cand:
         p = self.params
         if self.gen == "nandnor":
             return nandnor_subckt(name, **p)
+        if self.gen == "tbufnn":                  # drawn: 2-finger pre-drivers, 2-finger enable inverter
+            return nandnor_subckt(name, f=p["fingers"], m=2, te=2, wn=p["wn"], wp=p["wp"])
         if self.gen == "tinv":                    # pilot: one stack, data devices at Y
             wn, wp = p.get("wn", 0.64), p.get("wp", 0.90)
             f = a = te = 1
@@ -147,7 +150,7 @@ def shipped() -> list[Cand]:
     for name, s in CELLS.items():
         if "_tinv_" in name or "_tbuf_" in name:
             fam, drv = name.split("_")[1], int(name.rsplit("_", 1)[1])
-            gen = "tinv" if s.make.__name__ == "tinv" else "tristate"
+            gen = s.make.__name__
             out.append(Cand(f"{name} (shipped)", fam, drv, gen, dict(s.params)))
     return out
 
@@ -189,6 +192,9 @@ def candidates() -> list[Cand]:
     for f, mm in ((2, 1), (7, 2)):
         c.append(Cand(f"tbuf{4 if f == 2 else 16} NAND/NOR f{f} m{mm} (not drawn, area est.)", "tbuf",
                       4 if f == 2 else 16, "nandnor", dict(f=f, m=mm)))
+    # drawn NAND/NOR buffers (flintmux/layout/generators/tbufnn.py): output fingers
+    for f in (6, 8, 10):
+        c.append(Cand(f"tbuf16 NAND/NOR f{f} (tbufnn)", "tbuf", 16, "tbufnn", dict(fingers=f, **W)))
     return c
 
 
