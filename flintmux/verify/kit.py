@@ -16,7 +16,6 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
 from __future__ import annotations
 
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -31,6 +30,7 @@ from flintmux.errors import FlowError
 from flintmux.layout.library import CellSpec
 from flintmux.layout.tech import kit_file, kit_root
 from flintmux.layout.template import load as load_template
+from flintmux.tools import run
 
 KIT_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 KIT_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -113,8 +113,7 @@ def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc") -> DrcRes
     deck = kit_file(KIT_DRC)
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={DRC_TOP}", "--no_density",
            f"--run_dir={run_dir}", f"--mp={usable_cpus()}"]
-    with open(run_dir / "run_drc.out", "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir)
+    run(cmd, cell=f"{len(gds_paths)} cells", step="drc", log=run_dir / "run_drc.out", cwd=run_dir)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise FlowError(f"run_drc.py wrote no .lyrdb report; see {run_dir / 'run_drc.out'}")
@@ -165,16 +164,87 @@ def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={cell}", f"--run_dir={run_dir}"]
-    out = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
-    (run_dir / "run_lvs.out").write_text(out.stdout + out.stderr)
+    out = run(cmd, cell=cell, step="lvs", log=run_dir / "run_lvs.out", cwd=run_dir)
     text = out.stdout + out.stderr
     for log in run_dir.glob("*.log"):
         text += log.read_text(errors="replace")
     if "Netlists don't match" in text or "Comparison mode: FAIL" in text:
-        return LvsResult(False, "netlists don't match", run_dir)
+        dbs = sorted(run_dir.glob("*.lvsdb"))
+        why = first_mismatch(dbs[0]) if dbs else f"no .lvsdb written; see {run_dir / 'run_lvs.out'}"
+        return LvsResult(False, f"netlists don't match: {why}", run_dir)
     if "Congratulations! Netlists match" in text:
         return LvsResult(True, "match", run_dir)
     return LvsResult(False, f"no LVS verdict (see {run_dir / 'run_lvs.out'})", run_dir)
+
+
+# parameters the kit deck compares on MOSFETs (AS/AD/PS/PD are extracted, not compared)
+LVS_PARAMS = ("W", "L")
+
+
+def _device_text(d: db.Device, side: str) -> str:
+    name = d.expanded_name()
+    if side == "schematic" and not name.startswith("$"):
+        name = "M" + name          # the reader strips the CDL element letter (MN0 -> N0)
+    return f"{side} {name}"
+
+
+def first_mismatch(lvsdb: Path) -> str:
+    """The first thing the kit LVS could not pair, read from its .lvsdb cross-reference:
+    a device and the parameter that differs ("W 0.64 vs 0.66 (layout vs schematic)"),
+    a device on one side only, else a net or pin. One line, ending with the lvsdb path."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    Match = db.NetlistCrossReference.Match
+    found = []
+    for cp in xref.each_circuit_pair():
+        cname = (cp.first() or cp.second()).name
+        for dp in xref.each_device_pair(cp):
+            if dp.status() == Match:
+                continue
+            a, b = dp.first(), dp.second()
+            if a and b:
+                cls = a.device_class()
+                diffs = []
+                for pd in cls.parameter_definitions():
+                    if pd.name in LVS_PARAMS:
+                        va, vb = a.parameter(pd.id()), b.parameter(pd.id())
+                        if abs(va - vb) > 1e-6 * max(abs(va), abs(vb), 1e-9):
+                            diffs.append(f"{pd.name} {va:.4g} vs {vb:.4g} (layout vs schematic)")
+                what = "; ".join(diffs) or "terminals differ"
+                found.append(f"{cname}: device {_device_text(b, 'schematic')} / {_device_text(a, 'layout')} "
+                             f"({cls.name}): {what}")
+            else:
+                d, side = (a, "layout") if a else (b, "schematic")
+                ps = ", ".join(f"{pd.name} {d.parameter(pd.id()):.4g}"
+                               for pd in d.device_class().parameter_definitions() if pd.name in LVS_PARAMS)
+                other = "schematic" if a else "layout"
+                found.append(f"{cname}: device {_device_text(d, side)} ({d.device_class().name}, {ps}) "
+                             f"has no {other} counterpart")
+            break
+        if found:
+            break
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() != Match:
+                a, b = np_.first(), np_.second()
+                found.append(f"{cname}: net layout {a.expanded_name() if a else '-'} vs schematic "
+                             f"{b.expanded_name() if b else '-'} does not match")
+                break
+        if found:
+            break
+        for pp in xref.each_pin_pair(cp):
+            a, b = pp.first(), pp.second()
+            if pp.status() != Match or a is None or b is None:
+                # a top port on one side only (the deck's flag_missing_ports): e.g. a pin label
+                # left on a piece of metal no longer joined to the net it named
+                found.append(f"{cname}: pin {(a or b).expanded_name()} is a port of the "
+                             f"{'layout' if a else 'schematic'} only" if not (a and b) else
+                             f"{cname}: pin layout {a.expanded_name()} vs schematic {b.expanded_name()} "
+                             "does not match")
+                break
+        if found:
+            break
+    return (found[0] if found else "no mismatching device, net or pin in the cross-reference") + f" (see {lvsdb})"
 
 
 # ---------------------------------------------------------------- EXT ---------
@@ -190,8 +260,7 @@ def extract(cell: str, gds: Path, outdir: Path) -> Path:
         "ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0",
         f"ext2spice -o {cell}.spice", "quit -noprompt", ""]))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(KIT_MAGICRC)), str(tcl)]
-    out = subprocess.run(cmd, capture_output=True, text=True, cwd=outdir)
-    (outdir / "magic.log").write_text(out.stdout + out.stderr)
+    run(cmd, cell=cell, step="extract", log=outdir / "magic.log", cwd=outdir)
     net = outdir / f"{cell}.spice"
     if not net.is_file() or ".subckt" not in net.read_text():
         raise FlowError(f"Magic extraction of {cell} wrote no netlist; see {outdir / 'magic.log'}")
