@@ -266,48 +266,61 @@ _ZNET: dict[str, tuple[str, Path]] = {}
 
 
 WHY = """\
-## Why the cells that lose do
+## Why the cells that lose do (and what the kit's einvn Liberty really says)
 
-* **The kit's tri-state-inverter Liberty is faster than the kit's own netlist.** At
-  100 ps / 10 fF the kit Liberty gives sg13g2_einvn_2/4 A->Z 53.7 / 37.1 ps (mean of
-  rise and fall); the kit's own schematic netlist in this bench gives about 76 / 58 ps
-  and its extracted layout more (table "kit Liberty against the kit netlist" above).
-  sg13g2_inv_1/4, sg13g2_ebufn_2 and sg13g2_mux2_1 agree with their netlists within
-  4-11 %. So a tinv cell must beat a Liberty figure that the kit's own einvn layout
-  does not reach in simulation: the Liberty ratio of every tinv cell sits 30-50 %
-  above its extracted-vs-extracted ratio. Against the kit's extracted layout (the
-  like-with-like figure) tinv_4 wins at both corners.
+* **The kit's tri-state Liberty is not faster than its netlist; it is indexed by load
+  plus its own Z capacitance.** The previous report read the kit einvn tables at the bare
+  load and found them 29-39 % faster than the kit's own einvn netlist at 10 fF (other kit
+  cells within ~11 %). bench/kit_liberty_check.py checks this with its own deck (ideal
+  ramp, 20-80 % slew as the .lib defines it, slew_derate 1, the kit SPICE netlist): the
+  bare-load reading does give 0.71 / 0.64 / 0.61 of the netlist for einvn_2/4/8 at 10 fF
+  typ. But the kit's einvn/ebufn Z pins carry a capacitance (einvn_2 rise 4.56 fF,
+  einvn_8 18.0 fF) and their load index is the template's plus exactly that (einvn_2:
+  0.00556 = 0.001 + 0.00456 pF); at the tables' own grid points, simulated with the
+  template load on Z, the Liberty is 7-15 % *slower* than the netlist, like sg13g2_inv_2/4
+  (7-13 %). OpenSTA adds the driving pin's capacitance to the net (report_dcalc:
+  total_output_net_capacitance = set_load + C(Z)), so read as STA reads it the kit's
+  einvn Liberty is 0.94-1.08 of its netlist at 10 and 40 fF, typ and slow. Reading at the
+  bare load put einvn_8 below its first index (19 fF) and extrapolated. bench/peer_table.py
+  now reads every table at load + the driver pin's own capacitance (ours carry none, so our
+  figures do not move; tests/test_sta_reading.py checks it against OpenSTA itself). The
+  goal is unchanged; the kit figure is now what a user's STA computes. The table "Kit
+  Liberty against the kit netlist" above shows both readings.
+* **tbuf_16 (meets, moonshot).** Redrawn as NAND/NOR pre-drivers and an unstacked output
+  pair (flintmux/layout/generators/tbufnn.py): PG = NAND(A, TE) gates the output PMOS, NG =
+  NOR(A, TE_B) the output NMOS, 8 output fingers of 0.86 / 1.20 um, 2-finger pre-drivers
+  and enable inverter on one diffusion, 21 sites (38.1 um2, was 83.5). No stack at Y: half
+  the output width for the drive, and Y in high impedance sees only the 8 output drains, so
+  the Z check passes with margin (`Z settling`). Liberty 0.75 typ / 0.73 slow of
+  sg13g2_ebufn_4 at 160 fF (schematic 0.69 / 0.66, reports/tristate_sizing.md; the
+  extracted cell is 7-10 % slower from wiring: three Metal2 tracks and the PG/NG poly bars),
+  17.1x tbuf_1's drive, C(A) 1.06 fF per unit of drive against ebufn_8's 0.72 (A drives
+  two NAND and two NOR gates of 0.86 / 1.20 um; still 60 % below the old tbuf_16's).
 * **x1 (tinv_1, tbuf_1).** The kit's smallest tri-state cells are x2, and at 10 fF the
-  best kit figure comes from einvn_4 / ebufn_2, whose delay there is mostly intrinsic.
+  best kit figure comes from einvn_2 / ebufn_2, whose delay there is mostly intrinsic.
   Our x1 is one 0.64 / 0.90 um stack (tinv_1) or one 0.74 / 1.04 um stack behind a
   pre-inverter (tbuf_1) in 6 / 9 sites; its delay at 10 fF is mostly the load
   (R x 10 fF). A stronger x1 (one 0.86 / 1.20 stack, 7 sites) gives the same area x
   delay (bench/tristate_sizing.py) and would force x4 and x16 up by 1.36x to keep the
   drive names; a 5-site tinv_1 does not fit the column rules (2.48 um of strip span
   for 2.40 um).
-* **x16: the Z check, not a leak.** The harness's Z check holds each vector 2 ns and
+* **tinv_16: the Z check, not a leak.** The harness's Z check holds each vector 2 ns and
   needs the floating copy (50 kOhm pull, 5 fF) within 20 % of the rail 1.9 ns after the
   edge: an RC limit of about 24 fF on everything at Y in high impedance. The faster
   "A-at-Y" arrangement puts the data drains and, through the data device that A keeps
   on, a stack node on Y: the `Z settling` table above shows the floating output of that
-  variant crossing 20 % / 80 % of VDD only ~3.5 ns after the edge (about 45 fF in all,
-  against ~1.5-1.8 ns for the shipped x16) and sitting within 1 mV of the rail at 40 ns,
-  like every shipped cell: there is no leak path, only capacitance. The cell is correct and the check cannot see it in its window (the kit's
-  einvn_8 fails the same check). The x16 cells keep the enable devices at Y (9
-  fingers) and pay for it in intrinsic delay (the stack node swings with A); tinv_16
-  now uses 14 data fingers instead of 20 (14.4x drive, 31 sites instead of 37, C(A)
-  30 % lower; bench/tristate_sizing.py). tbuf_16 stays at 20 data fingers: with 16
-  its current would fall to 13x tbuf_1's, outside the 15 % band, and 11 enable fingers
-  fail the Z check. Even with a Z check that waited for the settling, the A-at-Y
-  arrangement would buy 6 % at 160 fF on tinv_16 and 22 % on tbuf_16 (schematic,
-  reports/tristate_sizing.md): tinv_16 would still lose to the kit Liberty, tbuf_16
-  by about 1.3x. The lead for tbuf_16 is another topology: NAND/NOR pre-drivers and
-  an unstacked output pair (no stack at Y, so half the output width and a small Y in Z),
-  0.80 typ / 0.77 slow of the kit at 160 fF at schematic level with an estimated 24
-  sites (reports/tristate_sizing.md); not drawn yet.
+  variant crossing 20 % / 80 % of VDD only ~3.5 ns after the edge (about 45 fF in all)
+  and sitting within 1 mV of the rail at 40 ns, like every shipped cell: there is no
+  leak path, only capacitance. tinv_16 keeps the enable devices at Y (9 fingers) and
+  pays for it in intrinsic delay (the stack node swings with A); 14 data fingers (14.4x
+  drive, 31 sites). The NAND/NOR arrangement of tbuf_16 does not carry over to an
+  inverter as is (NAND/NOR of A give Y = A; an inverter would need them on A's complement,
+  an extra stage).
+* **tbuf_4** keeps the sectioned stacked layout (13 sites): a NAND/NOR x4 needs 2 output
+  fingers and one-finger pre-drivers, which tbufnn.py does not draw (it keeps two-finger
+  pre-drivers and an inner rail column for the NG contact, so >= 4 output fingers).
 * **Input capacitance per unit of drive** is above the kit's where our x1 (half the
-  kit's x2) carries the fixed enable inverter and pre-inverter, and on the x16 data
-  input (E-at-Y needs more data than enable fingers).
+  kit's x2) carries the fixed enable inverter and pre-inverter.
 """
 
 
@@ -352,10 +365,16 @@ def z_settle(subjects: list[Subject], corner: str, workdir: Path) -> dict:
     return out
 
 
-def kit_liberty_delay(cell: str, corner: str, load_ff: float) -> float:
-    from bench.peer_table import kit_lib, mean_delay
+def kit_liberty_delay(cell: str, corner: str, load_ff: float, bare: bool = False) -> float:
+    """Kit Liberty mean A->Z delay, ps: as OpenSTA reads it (index = load + the Z pin's own
+    capacitance, bench/peer_table.mean_delay), or with bare=True at the bare load."""
+    from bench.peer_table import SLEW_NS, kit_lib, mean_delay
     from flintmux.views import libread as L
-    return mean_delay(L.load(kit_lib(corner)), cell, "Z", "A", load_ff / 1000.0)
+    lib = L.load(kit_lib(corner))
+    if bare:
+        return 1000 * sum(L.delay(lib, cell, "Z", "A", k, SLEW_NS, load_ff / 1000.0)
+                          for k in ("cell_rise", "cell_fall")) / 2
+    return mean_delay(lib, cell, "Z", "A", load_ff / 1000.0)
 
 
 def markdown(results: dict, order: list[str], seconds: float) -> str:
@@ -408,15 +427,22 @@ def markdown(results: dict, order: list[str], seconds: float) -> str:
               for lo, hi in ((1, 4), (4, 16))) for fam in ("tinv", "tbuf")) + ".", ""]
     # the kit's Liberty against the kit's own netlists
     o += ["## Kit Liberty against the kit netlist (same bench, typ)", "",
-          "Mean A->Z delay, ps, 100 ps slew.", "",
-          "| kit cell | load fF | Liberty | schematic netlist | extracted layout | Liberty / schematic |",
-          "|---|---|---|---|---|---|"]
+          "Mean A->Z delay, ps, 100 ps slew. `Liberty (STA)`: the table read at the load plus the "
+          "cell's own Z pin capacitance, as OpenSTA reads it (bench/peer_table.py, tests/"
+          "test_sta_reading.py); `Liberty (bare)`: read at the bare load, as the previous report "
+          "did. bench/kit_liberty_check.py repeats this with its own deck and at the tables' grid "
+          "points.", "",
+          "| kit cell | load fF | Liberty (STA) | Liberty (bare) | schematic netlist | extracted layout | "
+          "Liberty (STA) / schematic | Liberty (bare) / schematic |",
+          "|---|---|---|---|---|---|---|---|"]
     for k in KIT:
         dk = int(k.rsplit("_", 1)[1])
         for L in sorted({MAIN_LOAD_FF, min(LOADS_FF, key=lambda x: abs(x - NATURAL_FF[dk]))}):
             lib = kit_liberty_delay(k, "typ", L)
+            bare = kit_liberty_delay(k, "typ", L, bare=True)
             sch, ext = mean(typ[k][("d", L)]), mean(typ[f"{k} (ext)"][("d", L)])
-            o.append(f"| {k} | {L:g} | {lib:.1f} | {sch:.1f} | {ext:.1f} | {lib / sch:.2f} |")
+            o.append(f"| {k} | {L:g} | {lib:.1f} | {bare:.1f} | {sch:.1f} | {ext:.1f} | {lib / sch:.2f} | "
+                     f"{bare / sch:.2f} |")
     # Z settling
     zs = results.get("zsettle", {})
     if zs:
