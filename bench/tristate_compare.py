@@ -290,12 +290,15 @@ WHY = """\
   pair (flintmux/layout/generators/tbufnn.py): PG = NAND(A, TE) gates the output PMOS, NG =
   NOR(A, TE_B) the output NMOS, 8 output fingers of 0.86 / 1.20 um, 2-finger pre-drivers
   and enable inverter on one diffusion, 21 sites (38.1 um2, was 83.5). No stack at Y: half
-  the output width for the drive, and Y in high impedance sees only the 8 output drains, so
-  the Z check passes with margin (`Z settling`). Liberty 0.75 typ / 0.73 slow of
-  sg13g2_ebufn_4 at 160 fF (schematic 0.69 / 0.66, reports/tristate_sizing.md; the
-  extracted cell is 7-10 % slower from wiring: three Metal2 tracks and the PG/NG poly bars),
-  17.1x tbuf_1's drive, C(A) 1.06 fF per unit of drive against ebufn_8's 0.72 (A drives
-  two NAND and two NOR gates of 0.86 / 1.20 um; still 60 % below the old tbuf_16's).
+  the output width for the drive, and Y in high impedance sees only the 8 output drains: the
+  floating Y crosses 20 % / 80 % in 1.6-1.7 ns against the Z check's 1.9 ns (`Z settling`;
+  the old x16 took 1.45-1.79 ns). Liberty 0.75 typ / 0.73 slow of sg13g2_ebufn_4 at 160 fF
+  (schematic 0.69 / 0.66, reports/tristate_sizing.md; the extracted cell is 7-10 % slower
+  from wiring: three Metal2 tracks and the PG/NG poly bars), 17.1x tbuf_1's drive. C(A) is
+  1.06 fF per unit of drive against ebufn_8's 0.72 (A drives two NAND and two NOR gates of
+  0.86 / 1.20 um; 22 % less than the old tbuf_16 in this bench). Paid for: enable and
+  disable go through two stages (inverter, then NAND / NOR) instead of one, disable 88 ps
+  typ instead of 34, enable 154 / 137 ps instead of 47 / 96; leakage fell from 1523 to 838 pW.
 * **x1 (tinv_1, tbuf_1).** The kit's smallest tri-state cells are x2, and at 10 fF the
   best kit figure comes from einvn_2 / ebufn_2, whose delay there is mostly intrinsic.
   Our x1 is one 0.64 / 0.90 um stack (tinv_1) or one 0.74 / 1.04 um stack behind a
