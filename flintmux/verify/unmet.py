@@ -235,6 +235,55 @@ def key_read(key: str, folders: tuple[str, ...] = ("flintmux",), within: str | N
     return found
 
 
+# issue 16: delay chains against the kit's dlygates
+DLY_CELLS = ("flintmux_dly2_1", "flintmux_dly4_1", "flintmux_dly8_1")
+DLY_KIT = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+DLY_CMD = "python -m bench.delay_vs_kit --report reports/delay_vs_kit.md"
+DLY_REPORT = ROOT / "reports" / "delay_vs_kit.md"
+
+
+def _dly_table(corner: str, path: Path = DLY_REPORT) -> dict[str, tuple[float, float]]:
+    """reports/delay_vs_kit.md, one corner's extracted table: cell -> (ps/um2, ps/fJ)."""
+    head = {"typ": "## Typical", "slow": "## Slow"}[corner]
+    text = path.read_text()
+    if head not in text:
+        raise FlowError(f"{path}: no '{head}' table; run {DLY_CMD}")
+    block = text.split(head, 1)[1].split("\n## ", 1)[0]
+    out = {}
+    for m in re.finditer(r"^\|\s*([\w ()]+?)\s*\|\s*[\d.]+\s*\|[^|]*\|\s*([\d.]+)\s*\|\s*[\d.]+\s*\|\s*([\d.]+)\s*\|",
+                         block, re.M):
+        out[m.group(1)] = (float(m.group(2)), float(m.group(3)))
+    return out
+
+
+def _dly_merit(cell: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        ok, parts, keys = True, [], []
+        for corner in ("typ", "slow"):
+            t = _dly_table(corner)
+            if cell not in t or any(f"{k} (ext)" not in t for k in DLY_KIT):
+                raise FlowError(f"{DLY_REPORT}: {cell} or a kit (ext) row missing at {corner}; run {DLY_CMD}")
+            pa, pe = t[cell]
+            ka = max(t[f"{k} (ext)"][0] for k in DLY_KIT)
+            ke = max(t[f"{k} (ext)"][1] for k in DLY_KIT)
+            ok = ok and pa > ka and pe > ke
+            parts.append(f"{corner} {pa:g} ps/um2 (kit best {ka:g}), {pe:g} ps/fJ (kit best {ke:g})")
+            keys += [f"{pa:g}", f"{pe:g}"]
+        return ok, "; ".join(parts), tuple(keys)
+    return measure
+
+
+def _dly_cap(cell: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        _, pt = peer_rows()
+        from flintmux.views import libread as L
+        c = 1000 * L.pin_cap(L.load(pt.our_lib(cell, "typ")), cell, "A")
+        klib = L.load(pt.kit_lib("typ"))
+        k = min(1000 * L.pin_cap(klib, n, "A") for n in DLY_KIT)
+        return c <= k, f"{c:.2f} fF typ (kit dlygates from {k:.2f} fF)", (f"{c:.2f}",)
+    return measure
+
+
 def _goals() -> list[Goal]:
     g = []
     for cell in ("flintmux_sermux_1", "flintmux_sermux_2"):
@@ -265,6 +314,13 @@ def _goals() -> list[Goal]:
                     g.append(Goal(f"{cell} drive: output current vs x1", rf"^{cell} drive\b",
                                   f"R_eff(x1) / R_eff within {pt.DRIVE_TOL:.0%} of {d}", PEER_CMD, "issue 13",
                                   _drive(cell)))
+    for cell in DLY_CELLS:
+        g.append(Goal(f"{cell} delay per area and per energy vs the kit dlygates (extracted, typ and slow)",
+                      rf"^{cell} delay per area\b", "above every kit dlygate's (sd1_1/sd2_1/sd3_1, extracted), "
+                      "typ and slow", DLY_CMD, "issue 16", _dly_merit(cell)))
+        g.append(Goal(f"{cell} input capacitance vs the kit dlygates (Liberty, typ)", rf"^{cell} input capacitance\b",
+                      "<= the smallest kit dlygate C(A) (the peer-table convention: C per drive within the peer's)",
+                      "python -m bench.delay_vs_kit (Liberty table)", "issue 16", _dly_cap(cell)))
     g.append(Goal("CI time on 2 cores", r"^CI time on 2 cores", f"<= {CI_GOAL_S} s (20 min)",
                   "taskset -c 0,1 .ci/run (reports/ci_time.toml)", "issue 15", _ci_time))
     g.append(Goal("template [slice] keys read by a slice generator", r"^template \[slice\] keys",
