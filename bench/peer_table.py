@@ -28,7 +28,7 @@ Figure per cell and corner:
   (CellSpec.kit_peer[0] at its own drive);
 * order: delay at the family's largest natural load must fall with every step up in drive.
 
-``figures()`` returns the rows for tests (tests/test_peer_table.py).
+``figures()`` returns the rows for the unmet list's goal checks (flintmux/verify/unmet.py).
 """
 from __future__ import annotations
 

@@ -50,38 +50,38 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 30.8448;
-    cell_leakage_power : 2340;
+    area : 25.4016;
+    cell_leakage_power : 2127;
     leakage_power () {
-      value : 2235;
+      value : 2611;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2505;
+      value : 2869;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2987;
+      value : 2516;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 2077;
+      value : 1739;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1810;
+      value : 1478;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 3257;
+      value : 2774;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1792;
+      value : 1383;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 2058;
+      value : 1644;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2603, 0.299, 0.3896, 0.5732, 0.965", \
-            "0.2946, 0.3335, 0.4241, 0.6081, 0.9992", \
-            "0.395, 0.4339, 0.5247, 0.7096, 1.101", \
-            "0.7012, 0.747, 0.8474, 1.036, 1.426", \
-            "0.9626, 1.018, 1.137, 1.337, 1.728" \
+            "0.1552, 0.1777, 0.2456, 0.4187, 0.8078", \
+            "0.1869, 0.2095, 0.2773, 0.4502, 0.8386", \
+            "0.2963, 0.3192, 0.3869, 0.5598, 0.9484", \
+            "0.5619, 0.5983, 0.6755, 0.8477, 1.235", \
+            "0.7594, 0.8086, 0.9064, 1.081, 1.466" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07777, 0.103, 0.1859, 0.4179, 0.9668", \
-            "0.07793, 0.103, 0.1863, 0.4181, 0.9668", \
-            "0.07801, 0.1032, 0.1863, 0.418, 0.9668", \
-            "0.1067, 0.1305, 0.2066, 0.4264, 0.9679", \
-            "0.1499, 0.1752, 0.2476, 0.4498, 0.9765" \
+            "0.03144, 0.05272, 0.1413, 0.3874, 0.9433", \
+            "0.03158, 0.05286, 0.1415, 0.3876, 0.9432", \
+            "0.03461, 0.05456, 0.1418, 0.3875, 0.9432", \
+            "0.073, 0.09066, 0.1583, 0.3916, 0.9444", \
+            "0.1117, 0.1338, 0.1926, 0.4023, 0.9483" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3159, 0.3598, 0.4575, 0.634, 0.9763", \
-            "0.3508, 0.394, 0.4916, 0.6683, 1.01", \
-            "0.4505, 0.4938, 0.5917, 0.7694, 1.111", \
-            "0.7571, 0.8048, 0.91, 1.093, 1.435", \
-            "1.013, 1.068, 1.188, 1.384, 1.733" \
+            "0.1671, 0.1899, 0.2516, 0.3997, 0.7313", \
+            "0.1941, 0.2168, 0.2785, 0.426, 0.7565", \
+            "0.2993, 0.3222, 0.384, 0.5325, 0.863", \
+            "0.5611, 0.5943, 0.6662, 0.8164, 1.146", \
+            "0.7538, 0.7977, 0.8861, 1.041, 1.369" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1, 0.125, 0.1982, 0.3805, 0.8062", \
-            "0.1001, 0.1251, 0.1987, 0.3809, 0.8061", \
-            "0.1001, 0.1252, 0.1987, 0.381, 0.8062", \
-            "0.1248, 0.1486, 0.2174, 0.3909, 0.8088", \
-            "0.1658, 0.19, 0.257, 0.4211, 0.8251" \
+            "0.03267, 0.05126, 0.1209, 0.3154, 0.7582", \
+            "0.03274, 0.0514, 0.1211, 0.3157, 0.7582", \
+            "0.03477, 0.05262, 0.1215, 0.3157, 0.7581", \
+            "0.0704, 0.08587, 0.1417, 0.3234, 0.7605", \
+            "0.1079, 0.1258, 0.1747, 0.3375, 0.7664" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2538, 0.292, 0.3819, 0.5652, 0.957", \
-            "0.2882, 0.3267, 0.4166, 0.6003, 0.9914", \
-            "0.3903, 0.4287, 0.5189, 0.7034, 1.095", \
-            "0.6995, 0.7451, 0.8451, 1.034, 1.424", \
-            "0.9612, 1.016, 1.135, 1.335, 1.727" \
+            "0.1633, 0.1859, 0.2537, 0.4268, 0.816", \
+            "0.191, 0.2135, 0.2813, 0.4543, 0.8427", \
+            "0.2983, 0.3212, 0.3888, 0.5619, 0.9504", \
+            "0.5631, 0.5995, 0.6766, 0.8489, 1.236", \
+            "0.76, 0.8093, 0.907, 1.082, 1.467" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07648, 0.1015, 0.1848, 0.4175, 0.9667", \
-            "0.07673, 0.1018, 0.1851, 0.4179, 0.9668", \
-            "0.07678, 0.1019, 0.1853, 0.4178, 0.9668", \
-            "0.1065, 0.1301, 0.2061, 0.4263, 0.968", \
-            "0.15, 0.1752, 0.2475, 0.4498, 0.9767" \
+            "0.03147, 0.05277, 0.1413, 0.3874, 0.9432", \
+            "0.0316, 0.05286, 0.1415, 0.3878, 0.9432", \
+            "0.03448, 0.05448, 0.1418, 0.3875, 0.9433", \
+            "0.07288, 0.09054, 0.1583, 0.3916, 0.9444", \
+            "0.1117, 0.1338, 0.1926, 0.4023, 0.9483" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3232, 0.3671, 0.4651, 0.6417, 0.984", \
-            "0.3576, 0.4011, 0.4989, 0.6758, 1.018", \
-            "0.456, 0.4994, 0.5976, 0.7755, 1.118", \
-            "0.7596, 0.8075, 0.9129, 1.096, 1.438", \
-            "1.014, 1.069, 1.19, 1.386, 1.734" \
+            "0.1554, 0.1782, 0.2399, 0.3882, 0.7194", \
+            "0.1874, 0.2102, 0.2718, 0.4192, 0.7495", \
+            "0.2954, 0.3183, 0.3801, 0.5286, 0.8591", \
+            "0.5572, 0.5906, 0.6626, 0.8128, 1.143", \
+            "0.7502, 0.7942, 0.8827, 1.038, 1.366" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1003, 0.1254, 0.1985, 0.3806, 0.8063", \
-            "0.1003, 0.1254, 0.199, 0.3809, 0.8062", \
-            "0.1003, 0.1255, 0.1992, 0.381, 0.8061", \
-            "0.1248, 0.1487, 0.2176, 0.3911, 0.8088", \
-            "0.1656, 0.1899, 0.257, 0.4212, 0.8254" \
+            "0.03262, 0.05121, 0.1209, 0.3154, 0.758", \
+            "0.03268, 0.05132, 0.1212, 0.3158, 0.7582", \
+            "0.03501, 0.05272, 0.1215, 0.3158, 0.7582", \
+            "0.07071, 0.0862, 0.1421, 0.3236, 0.7605", \
+            "0.1081, 0.126, 0.175, 0.3377, 0.7665" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2251, 0.2635, 0.3538, 0.5376, 0.929", \
-            "0.2557, 0.2943, 0.3846, 0.5686, 0.9596", \
-            "0.3517, 0.3901, 0.4803, 0.6648, 1.056", \
-            "0.6316, 0.683, 0.7894, 0.9785, 1.368", \
-            "0.8492, 0.9126, 1.046, 1.249, 1.638" \
+            "0.2124, 0.2349, 0.3027, 0.4757, 0.8654", \
+            "0.2478, 0.2704, 0.3383, 0.5118, 0.9001", \
+            "0.3421, 0.3647, 0.4328, 0.6079, 0.9962", \
+            "0.5312, 0.5538, 0.6218, 0.7965, 1.185", \
+            "0.6735, 0.6963, 0.7643, 0.9387, 1.327" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07632, 0.1013, 0.1847, 0.4175, 0.9666", \
-            "0.07651, 0.1015, 0.185, 0.4179, 0.9668", \
-            "0.07668, 0.1018, 0.1853, 0.4179, 0.9666", \
-            "0.1318, 0.1544, 0.2204, 0.4318, 0.9694", \
-            "0.1892, 0.2161, 0.2818, 0.4638, 0.9813" \
+            "0.03147, 0.05277, 0.1413, 0.3874, 0.9433", \
+            "0.03155, 0.05282, 0.1415, 0.3877, 0.9432", \
+            "0.0315, 0.0529, 0.1414, 0.3877, 0.9433", \
+            "0.03184, 0.05307, 0.1415, 0.3875, 0.9433", \
+            "0.03275, 0.05364, 0.1416, 0.3876, 0.9434" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3022, 0.3463, 0.4444, 0.6215, 0.9639", \
-            "0.3296, 0.373, 0.4711, 0.6483, 0.9902", \
-            "0.4199, 0.4632, 0.5613, 0.7391, 1.081", \
-            "0.713, 0.7641, 0.8732, 1.057, 1.4", \
-            "0.9399, 1.001, 1.133, 1.332, 1.679" \
+            "0.2268, 0.2496, 0.3113, 0.4593, 0.7907", \
+            "0.2612, 0.284, 0.3459, 0.4946, 0.8249", \
+            "0.3563, 0.3791, 0.4411, 0.5905, 0.9209", \
+            "0.5414, 0.5642, 0.6261, 0.7757, 1.106", \
+            "0.6735, 0.6964, 0.7584, 0.9078, 1.238" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09983, 0.1248, 0.198, 0.3804, 0.8061", \
-            "0.09993, 0.1248, 0.1983, 0.3806, 0.8062", \
-            "0.09976, 0.1248, 0.1986, 0.3809, 0.8062", \
-            "0.1484, 0.1694, 0.2305, 0.3976, 0.8112", \
-            "0.2101, 0.2336, 0.2912, 0.437, 0.8331" \
+            "0.03269, 0.05127, 0.1209, 0.3154, 0.7582", \
+            "0.03274, 0.05137, 0.1211, 0.3154, 0.7579", \
+            "0.03276, 0.05134, 0.1212, 0.3157, 0.7582", \
+            "0.03302, 0.0516, 0.1212, 0.3156, 0.758", \
+            "0.03361, 0.05205, 0.1214, 0.3156, 0.7582" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2804, 0.3231, 0.4135, 0.5971, 0.9893", \
-            "0.3179, 0.3568, 0.4473, 0.6312, 1.022", \
-            "0.4228, 0.4617, 0.5526, 0.7374, 1.128", \
-            "0.6629, 0.702, 0.7928, 0.9762, 1.366", \
-            "0.8312, 0.8714, 0.9634, 1.148, 1.537" \
+            "0.1757, 0.1982, 0.266, 0.4388, 0.8276", \
+            "0.2099, 0.2325, 0.3005, 0.4741, 0.8624", \
+            "0.3046, 0.3272, 0.3951, 0.5689, 0.9573", \
+            "0.5071, 0.5322, 0.6009, 0.7747, 1.163", \
+            "0.6541, 0.6829, 0.7537, 0.9268, 1.315" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07798, 0.1032, 0.1861, 0.418, 0.9668", \
-            "0.07814, 0.1032, 0.1865, 0.4184, 0.9667", \
-            "0.07816, 0.1034, 0.1867, 0.4184, 0.9668", \
-            "0.07997, 0.1045, 0.1864, 0.4162, 0.9654", \
-            "0.0845, 0.1087, 0.1895, 0.4178, 0.9633" \
+            "0.03134, 0.05267, 0.1413, 0.3874, 0.9433", \
+            "0.03139, 0.0528, 0.1415, 0.3876, 0.9434", \
+            "0.03214, 0.0532, 0.1415, 0.3878, 0.9432", \
+            "0.04078, 0.05972, 0.1436, 0.3881, 0.9432", \
+            "0.05091, 0.06888, 0.1471, 0.3888, 0.9434" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3226, 0.3658, 0.4636, 0.6404, 0.9836", \
-            "0.358, 0.4014, 0.4991, 0.6757, 1.018", \
-            "0.4614, 0.5049, 0.603, 0.781, 1.123", \
-            "0.7081, 0.7511, 0.8484, 1.024, 1.365", \
-            "0.8888, 0.9323, 1.03, 1.208, 1.548" \
+            "0.1682, 0.191, 0.2527, 0.4005, 0.732", \
+            "0.2033, 0.2262, 0.288, 0.4362, 0.7665", \
+            "0.2962, 0.319, 0.3808, 0.5297, 0.8601", \
+            "0.5005, 0.5248, 0.5879, 0.737, 1.067", \
+            "0.6567, 0.6839, 0.7495, 0.8988, 1.229" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1003, 0.1253, 0.1987, 0.3807, 0.8062", \
-            "0.1004, 0.1255, 0.1991, 0.3808, 0.8063", \
-            "0.1004, 0.1255, 0.199, 0.3811, 0.8062", \
-            "0.09982, 0.1245, 0.1971, 0.3773, 0.804", \
-            "0.1021, 0.127, 0.1995, 0.3796, 0.8009" \
+            "0.0326, 0.05121, 0.1209, 0.3154, 0.758", \
+            "0.03265, 0.05121, 0.121, 0.3155, 0.7582", \
+            "0.03311, 0.05161, 0.1213, 0.3155, 0.758", \
+            "0.03951, 0.05666, 0.1236, 0.316, 0.7582", \
+            "0.04904, 0.06521, 0.1284, 0.3173, 0.7582" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2804, 0.3231, 0.4135, 0.5971, 0.9893", \
-            "0.3179, 0.3568, 0.4473, 0.6312, 1.022", \
-            "0.4228, 0.4617, 0.5526, 0.7374, 1.128", \
-            "0.6629, 0.702, 0.7928, 0.9785, 1.368", \
-            "0.8492, 0.9126, 1.046, 1.249, 1.638" \
+            "0.2124, 0.2349, 0.3027, 0.4757, 0.8654", \
+            "0.2478, 0.2704, 0.3383, 0.5118, 0.9001", \
+            "0.3421, 0.3647, 0.4328, 0.6079, 0.9962", \
+            "0.5312, 0.5538, 0.6218, 0.7965, 1.185", \
+            "0.6735, 0.6963, 0.7643, 0.9387, 1.327" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07798, 0.1032, 0.1861, 0.418, 0.9668", \
-            "0.07814, 0.1032, 0.1865, 0.4184, 0.9668", \
-            "0.07816, 0.1034, 0.1867, 0.4184, 0.9668", \
-            "0.1318, 0.1544, 0.2204, 0.4318, 0.9694", \
-            "0.1892, 0.2161, 0.2818, 0.4638, 0.9813" \
+            "0.03147, 0.05277, 0.1413, 0.3874, 0.9433", \
+            "0.03155, 0.05282, 0.1415, 0.3877, 0.9434", \
+            "0.03214, 0.0532, 0.1415, 0.3878, 0.9433", \
+            "0.04078, 0.05972, 0.1436, 0.3881, 0.9433", \
+            "0.05091, 0.06888, 0.1471, 0.3888, 0.9434" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3226, 0.3658, 0.4636, 0.6404, 0.9836", \
-            "0.358, 0.4014, 0.4991, 0.6757, 1.018", \
-            "0.4614, 0.5049, 0.603, 0.781, 1.123", \
-            "0.713, 0.7641, 0.8732, 1.057, 1.4", \
-            "0.9399, 1.001, 1.133, 1.332, 1.679" \
+            "0.2268, 0.2496, 0.3113, 0.4593, 0.7907", \
+            "0.2612, 0.284, 0.3459, 0.4946, 0.8249", \
+            "0.3563, 0.3791, 0.4411, 0.5905, 0.9209", \
+            "0.5414, 0.5642, 0.6261, 0.7757, 1.106", \
+            "0.6735, 0.6964, 0.7584, 0.9078, 1.238" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1003, 0.1253, 0.1987, 0.3807, 0.8062", \
-            "0.1004, 0.1255, 0.1991, 0.3808, 0.8063", \
-            "0.1004, 0.1255, 0.199, 0.3811, 0.8062", \
-            "0.1484, 0.1694, 0.2305, 0.3976, 0.8112", \
-            "0.2101, 0.2336, 0.2912, 0.437, 0.8331" \
+            "0.03269, 0.05127, 0.1209, 0.3154, 0.7582", \
+            "0.03274, 0.05137, 0.1211, 0.3155, 0.7582", \
+            "0.03311, 0.05161, 0.1213, 0.3157, 0.7582", \
+            "0.03951, 0.05666, 0.1236, 0.316, 0.7582", \
+            "0.04904, 0.06521, 0.1284, 0.3173, 0.7582" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01869, 0.01929, 0.01994, 0.0206, 0.02103", \
-            "0.01907, 0.01913, 0.01974, 0.02036, 0.02072", \
-            "0.019, 0.01901, 0.01949, 0.02012, 0.02057", \
-            "0.02038, 0.01986, 0.01978, 0.02015, 0.02063", \
-            "0.02323, 0.02192, 0.02121, 0.02121, 0.02154" \
+            "0.009274, 0.009836, 0.01066, 0.0111, 0.01126", \
+            "0.00895, 0.009498, 0.01029, 0.01098, 0.01113", \
+            "0.009, 0.009368, 0.009998, 0.01048, 0.01076", \
+            "0.01159, 0.01144, 0.01167, 0.01214, 0.01255", \
+            "0.01602, 0.01528, 0.01505, 0.01529, 0.01566" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02114, 0.02481, 0.02521, 0.02569, 0.02617", \
-            "0.02462, 0.02449, 0.02504, 0.02565, 0.02595", \
-            "0.02471, 0.02443, 0.02482, 0.02549, 0.02588", \
-            "0.02637, 0.02544, 0.0251, 0.0255, 0.02599", \
-            "0.02935, 0.02767, 0.02655, 0.02649, 0.02687" \
+            "0.02302, 0.02388, 0.02476, 0.02509, 0.02508", \
+            "0.02297, 0.02364, 0.0245, 0.02473, 0.02617", \
+            "0.02295, 0.02343, 0.02422, 0.02467, 0.02473", \
+            "0.02528, 0.02513, 0.02548, 0.02607, 0.02648", \
+            "0.0295, 0.02871, 0.02851, 0.02887, 0.02931" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01609, 0.01654, 0.01722, 0.01787, 0.01829", \
-            "0.01628, 0.01637, 0.01702, 0.01765, 0.01801", \
-            "0.01619, 0.01623, 0.01672, 0.01736, 0.01781", \
-            "0.01757, 0.01705, 0.01698, 0.01735, 0.01783", \
-            "0.02042, 0.01911, 0.01841, 0.0184, 0.01874" \
+            "0.01135, 0.01193, 0.01275, 0.01318, 0.01324", \
+            "0.01109, 0.01164, 0.01244, 0.01317, 0.01332", \
+            "0.01114, 0.01151, 0.01215, 0.01262, 0.01289", \
+            "0.01373, 0.01359, 0.01382, 0.01429, 0.0147", \
+            "0.01817, 0.01743, 0.0172, 0.01744, 0.01781" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02326, 0.02765, 0.02807, 0.02892, 0.02938", \
-            "0.02739, 0.02729, 0.02785, 0.0285, 0.02871", \
-            "0.02749, 0.02722, 0.02759, 0.02828, 0.02867", \
-            "0.02914, 0.02821, 0.02788, 0.02826, 0.02876", \
-            "0.0321, 0.03042, 0.02931, 0.02925, 0.02963" \
+            "0.021, 0.02181, 0.02264, 0.02307, 0.02184", \
+            "0.02083, 0.02151, 0.02234, 0.02219, 0.02375", \
+            "0.02079, 0.02126, 0.02207, 0.02252, 0.02261", \
+            "0.02313, 0.02296, 0.02331, 0.02391, 0.02432", \
+            "0.02734, 0.02655, 0.02634, 0.02671, 0.02715" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01557, 0.01595, 0.01681, 0.01748, 0.01779", \
-            "0.01503, 0.01518, 0.01593, 0.01651, 0.01678", \
-            "0.01459, 0.01464, 0.01519, 0.01587, 0.0163", \
-            "0.01719, 0.01631, 0.01611, 0.01648, 0.01694", \
-            "0.02195, 0.02001, 0.01897, 0.01893, 0.01926" \
+            "0.01124, 0.01196, 0.01277, 0.01318, 0.01336", \
+            "0.01111, 0.01167, 0.01248, 0.01291, 0.01307", \
+            "0.01103, 0.01159, 0.01238, 0.01262, 0.01276", \
+            "0.01179, 0.01231, 0.0131, 0.01347, 0.01365", \
+            "0.01322, 0.01371, 0.01447, 0.01478, 0.01496" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02777, 0.03099, 0.03134, 0.03169, 0.03153", \
-            "0.02993, 0.02989, 0.0305, 0.03098, 0.03151", \
-            "0.02977, 0.02953, 0.02998, 0.03068, 0.03106", \
-            "0.03282, 0.03155, 0.03101, 0.03134, 0.03181", \
-            "0.03785, 0.03556, 0.03392, 0.03374, 0.03405" \
+            "0.0273, 0.02999, 0.03085, 0.0313, 0.03035", \
+            "0.02904, 0.02971, 0.03057, 0.03055, 0.0331", \
+            "0.02901, 0.02969, 0.03061, 0.03108, 0.03085", \
+            "0.02974, 0.03039, 0.03125, 0.03159, 0.03184", \
+            "0.03112, 0.03171, 0.03257, 0.03298, 0.03328" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0285, 0.03201, 0.03271, 0.03317, 0.03404", \
-            "0.03176, 0.03193, 0.03242, 0.03298, 0.03327", \
-            "0.0323, 0.0324, 0.03291, 0.03343, 0.03387", \
-            "0.03416, 0.03411, 0.03451, 0.03505, 0.03547", \
-            "0.03669, 0.03654, 0.03684, 0.03736, 0.03778" \
+            "0.01857, 0.01921, 0.01991, 0.02053, 0.01468", \
+            "0.01825, 0.01886, 0.01967, 0.01814, 0.02462", \
+            "0.0179, 0.01855, 0.01931, 0.01958, 0.02012", \
+            "0.01885, 0.01917, 0.01984, 0.02046, 0.02076", \
+            "0.02062, 0.0208, 0.02136, 0.02195, 0.02229" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01755, 0.02151, 0.02189, 0.02256, 0.0231", \
-            "0.0213, 0.02118, 0.02162, 0.02216, 0.02259", \
-            "0.02179, 0.02153, 0.02196, 0.02258, 0.023", \
-            "0.02366, 0.02327, 0.02356, 0.02416, 0.02462", \
-            "0.02632, 0.02585, 0.02605, 0.02662, 0.02708" \
+            "0.01971, 0.02064, 0.0215, 0.02187, 0.02206", \
+            "0.01946, 0.02018, 0.02106, 0.02149, 0.0216", \
+            "0.01923, 0.01986, 0.02071, 0.02108, 0.02122", \
+            "0.02004, 0.02045, 0.02126, 0.02184, 0.02208", \
+            "0.02184, 0.02206, 0.02277, 0.0234, 0.02373" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02203, 0.02398, 0.02476, 0.02533, 0.02592", \
-            "0.02339, 0.02356, 0.02418, 0.02474, 0.02502", \
-            "0.02345, 0.02352, 0.02405, 0.02465, 0.02508", \
-            "0.02568, 0.02521, 0.02531, 0.02576, 0.02621", \
-            "0.02932, 0.02828, 0.0279, 0.02815, 0.02852" \
+            "0.01491, 0.01559, 0.01634, 0.01686, 0.01402", \
+            "0.01468, 0.01526, 0.01607, 0.01553, 0.01885", \
+            "0.01447, 0.01507, 0.01585, 0.0161, 0.01644", \
+            "0.01532, 0.01574, 0.01647, 0.01697, 0.0172", \
+            "0.01692, 0.01725, 0.01792, 0.01837, 0.01862" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02266, 0.02625, 0.02662, 0.02712, 0.02731", \
-            "0.02562, 0.02554, 0.02606, 0.02657, 0.02705", \
-            "0.02578, 0.02553, 0.02597, 0.02663, 0.02703", \
-            "0.02824, 0.02741, 0.02729, 0.02775, 0.02822", \
-            "0.03208, 0.0307, 0.02998, 0.03018, 0.03057" \
+            "0.02351, 0.02531, 0.02618, 0.02659, 0.0262", \
+            "0.02425, 0.02495, 0.02581, 0.02602, 0.02735", \
+            "0.02412, 0.02477, 0.02566, 0.02608, 0.02604", \
+            "0.02489, 0.02542, 0.02626, 0.02671, 0.02696", \
+            "0.02648, 0.02689, 0.02767, 0.02819, 0.02851" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005069;
-      rise_capacitance : 0.005069;
-      rise_capacitance_range (0.005069, 0.005069);
-      fall_capacitance : 0.005069;
-      fall_capacitance_range (0.005068, 0.005069);
+      capacitance : 0.00724;
+      rise_capacitance : 0.007241;
+      rise_capacitance_range (0.002323, 0.01216);
+      fall_capacitance : 0.00724;
+      fall_capacitance_range (0.002323, 0.01216);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001022");
+          values ("-0.0005598");
         }
         fall_power (scalar) {
-          values ("0.006193");
+          values ("0.0005596");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005147;
-      rise_capacitance : 0.005147;
-      rise_capacitance_range (0.005084, 0.00521);
-      fall_capacitance : 0.005146;
-      fall_capacitance_range (0.005084, 0.005209);
+      capacitance : 0.007208;
+      rise_capacitance : 0.007208;
+      rise_capacitance_range (0.002349, 0.01207);
+      fall_capacitance : 0.007208;
+      fall_capacitance_range (0.002349, 0.01207);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003511");
+          values ("-0.001419");
         }
         fall_power (scalar) {
-          values ("0.005496");
+          values ("0.001419");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01121;
-      rise_capacitance : 0.01121;
-      rise_capacitance_range (0.009517, 0.01291);
-      fall_capacitance : 0.01121;
-      fall_capacitance_range (0.009518, 0.0129);
+      capacitance : 0.006351;
+      rise_capacitance : 0.006351;
+      rise_capacitance_range (0.005286, 0.007412);
+      fall_capacitance : 0.006352;
+      fall_capacitance_range (0.005287, 0.007413);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001509");
+          values ("-0.0008843");
         }
         fall_power (scalar) {
-          values ("0.01151");
+          values ("0.007504");
         }
       }
     }

@@ -50,18 +50,18 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 18.144;
-    cell_leakage_power : 326.9;
+    area : 14.5152;
+    cell_leakage_power : 284.5;
     leakage_power () {
-      value : 484;
+      value : 381;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 349.6;
+      value : 347.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 432.6;
+      value : 330.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -69,19 +69,19 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 338.7;
+      value : 330.4;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 298.1;
+      value : 297.3;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 322.1;
+      value : 257.1;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 187.6;
+      value : 129.2;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07533, 0.08673, 0.118, 0.1898, 0.3474", \
-            "0.103, 0.1143, 0.1454, 0.2173, 0.3747", \
-            "0.1615, 0.1749, 0.2081, 0.2809, 0.4391", \
-            "0.2678, 0.287, 0.331, 0.4075, 0.5658", \
-            "0.3445, 0.3674, 0.4224, 0.5094, 0.6709" \
+            "0.06617, 0.07695, 0.1069, 0.1781, 0.3355", \
+            "0.08948, 0.1003, 0.1302, 0.2014, 0.3588", \
+            "0.1358, 0.1485, 0.1805, 0.2524, 0.4105", \
+            "0.23, 0.2478, 0.2886, 0.3642, 0.523", \
+            "0.3058, 0.3271, 0.3769, 0.4601, 0.6228" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02245, 0.03177, 0.06664, 0.1658, 0.3956", \
-            "0.02292, 0.03228, 0.06689, 0.1659, 0.3957", \
-            "0.03403, 0.04245, 0.07313, 0.1683, 0.3961", \
-            "0.05947, 0.06973, 0.09902, 0.1805, 0.4001", \
-            "0.08107, 0.0933, 0.1281, 0.2032, 0.4119" \
+            "0.01733, 0.02678, 0.06254, 0.1631, 0.3934", \
+            "0.01777, 0.02715, 0.06273, 0.1633, 0.3937", \
+            "0.02375, 0.03292, 0.06626, 0.1645, 0.3941", \
+            "0.04053, 0.0515, 0.08207, 0.172, 0.3972", \
+            "0.05565, 0.06842, 0.1015, 0.1856, 0.4061" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09266, 0.1047, 0.1353, 0.1992, 0.3324", \
-            "0.1177, 0.1296, 0.1601, 0.2243, 0.3575", \
-            "0.1777, 0.1912, 0.224, 0.2894, 0.4236", \
-            "0.2877, 0.3058, 0.3478, 0.4199, 0.5562", \
-            "0.3701, 0.3917, 0.4429, 0.5268, 0.6694" \
+            "0.0742, 0.08532, 0.1134, 0.1747, 0.3068", \
+            "0.09589, 0.1068, 0.1351, 0.1966, 0.3289", \
+            "0.1373, 0.15, 0.1808, 0.2437, 0.3769", \
+            "0.2157, 0.2327, 0.2716, 0.3402, 0.475", \
+            "0.2701, 0.2902, 0.3372, 0.414, 0.5544" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02478, 0.03385, 0.06266, 0.139, 0.3183", \
-            "0.02497, 0.03402, 0.06295, 0.1393, 0.3186", \
-            "0.03474, 0.04311, 0.06986, 0.1431, 0.3197", \
-            "0.05905, 0.0687, 0.09481, 0.1585, 0.3269", \
-            "0.08065, 0.09187, 0.1219, 0.1827, 0.3414" \
+            "0.01804, 0.02637, 0.05487, 0.133, 0.3147", \
+            "0.01836, 0.02669, 0.05514, 0.1332, 0.3152", \
+            "0.0242, 0.03254, 0.05968, 0.1355, 0.3159", \
+            "0.04003, 0.04962, 0.07595, 0.1457, 0.3209", \
+            "0.05473, 0.06568, 0.09424, 0.1614, 0.3329" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07523, 0.08659, 0.1178, 0.1896, 0.3472", \
-            "0.1029, 0.1142, 0.1453, 0.2172, 0.3745", \
-            "0.1614, 0.1748, 0.208, 0.2808, 0.4391", \
-            "0.2678, 0.2869, 0.331, 0.4074, 0.5657", \
-            "0.3444, 0.3673, 0.4223, 0.5093, 0.6708" \
+            "0.06475, 0.07547, 0.1054, 0.1765, 0.3337", \
+            "0.08897, 0.09969, 0.1296, 0.2007, 0.3581", \
+            "0.1358, 0.1485, 0.1804, 0.2523, 0.4105", \
+            "0.2301, 0.248, 0.2888, 0.3644, 0.5231", \
+            "0.3058, 0.3272, 0.3771, 0.4602, 0.623" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02241, 0.03174, 0.06662, 0.1658, 0.3956", \
-            "0.0229, 0.03226, 0.06687, 0.1659, 0.3957", \
-            "0.03404, 0.04248, 0.07311, 0.1683, 0.3961", \
-            "0.05949, 0.06975, 0.09903, 0.1805, 0.4001", \
-            "0.0811, 0.09333, 0.1281, 0.2034, 0.4119" \
+            "0.01714, 0.02657, 0.06238, 0.1631, 0.3934", \
+            "0.01765, 0.02696, 0.06261, 0.1633, 0.3937", \
+            "0.02377, 0.03294, 0.0662, 0.1645, 0.3941", \
+            "0.04062, 0.0516, 0.08205, 0.172, 0.3972", \
+            "0.05577, 0.06852, 0.1016, 0.1855, 0.4061" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09265, 0.1047, 0.1354, 0.1991, 0.3323", \
-            "0.1177, 0.1296, 0.1602, 0.2243, 0.3576", \
-            "0.1778, 0.1912, 0.224, 0.2894, 0.4237", \
-            "0.2878, 0.3059, 0.3479, 0.42, 0.5563", \
-            "0.3702, 0.3918, 0.443, 0.5268, 0.6695" \
+            "0.07635, 0.08748, 0.1157, 0.177, 0.3085", \
+            "0.09722, 0.1082, 0.1365, 0.1981, 0.3303", \
+            "0.138, 0.1507, 0.1815, 0.2445, 0.3778", \
+            "0.216, 0.233, 0.2719, 0.3405, 0.4755", \
+            "0.2704, 0.2905, 0.3373, 0.4142, 0.5546" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02482, 0.03388, 0.06267, 0.139, 0.3183", \
-            "0.02499, 0.03404, 0.06297, 0.1393, 0.3187", \
-            "0.03476, 0.0431, 0.06987, 0.1431, 0.3197", \
-            "0.05903, 0.06864, 0.0948, 0.1585, 0.3269", \
-            "0.08065, 0.09182, 0.1219, 0.1827, 0.3414" \
+            "0.01808, 0.02642, 0.05495, 0.133, 0.3148", \
+            "0.01838, 0.02672, 0.05514, 0.1332, 0.3152", \
+            "0.02415, 0.03255, 0.05978, 0.1358, 0.316", \
+            "0.03997, 0.04955, 0.07588, 0.1459, 0.3211", \
+            "0.05467, 0.06563, 0.09417, 0.1617, 0.333" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.07637, 0.08774, 0.119, 0.1907, 0.3484", \
-            "0.1007, 0.112, 0.1432, 0.2151, 0.3728", \
-            "0.1512, 0.1643, 0.1975, 0.2704, 0.4289", \
-            "0.252, 0.27, 0.3123, 0.3893, 0.5482", \
-            "0.3303, 0.3517, 0.4031, 0.4885, 0.6508" \
+            "0.05025, 0.06103, 0.09089, 0.1618, 0.3193", \
+            "0.07585, 0.08699, 0.117, 0.1882, 0.3458", \
+            "0.1169, 0.131, 0.164, 0.236, 0.3944", \
+            "0.1939, 0.2136, 0.2594, 0.3368, 0.4956", \
+            "0.2525, 0.2754, 0.3318, 0.4214, 0.5854" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02043, 0.03008, 0.06561, 0.1656, 0.3955", \
-            "0.02068, 0.0303, 0.06577, 0.1657, 0.3958", \
-            "0.0271, 0.03648, 0.06985, 0.1673, 0.3962", \
-            "0.04601, 0.057, 0.08791, 0.1761, 0.3998", \
-            "0.06344, 0.07591, 0.1096, 0.1916, 0.4085" \
+            "0.01649, 0.0261, 0.06221, 0.1631, 0.3933", \
+            "0.01874, 0.02776, 0.06275, 0.1633, 0.3935", \
+            "0.02781, 0.03706, 0.0682, 0.1655, 0.3941", \
+            "0.04842, 0.06098, 0.09201, 0.1764, 0.3987", \
+            "0.06808, 0.08197, 0.119, 0.1977, 0.4118" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.09371, 0.1059, 0.1365, 0.1996, 0.3325", \
-            "0.115, 0.127, 0.1576, 0.2212, 0.3545", \
-            "0.1621, 0.1754, 0.2084, 0.2736, 0.4075", \
-            "0.2575, 0.2748, 0.3156, 0.3869, 0.5228", \
-            "0.3294, 0.3496, 0.3982, 0.4781, 0.6194" \
+            "0.05715, 0.06797, 0.09575, 0.1565, 0.288", \
+            "0.08191, 0.09287, 0.1209, 0.182, 0.3141", \
+            "0.1206, 0.134, 0.1652, 0.2283, 0.3619", \
+            "0.1895, 0.2078, 0.2498, 0.3192, 0.4538", \
+            "0.2377, 0.2593, 0.3109, 0.3919, 0.5329" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02281, 0.03153, 0.0603, 0.1375, 0.318", \
-            "0.02287, 0.03166, 0.06054, 0.1377, 0.3186", \
-            "0.02877, 0.03753, 0.06541, 0.1406, 0.3193", \
-            "0.04635, 0.05595, 0.08312, 0.1526, 0.3251", \
-            "0.06312, 0.07374, 0.103, 0.1697, 0.3373" \
+            "0.01699, 0.02538, 0.05418, 0.1326, 0.3145", \
+            "0.0188, 0.02677, 0.05476, 0.1329, 0.3147", \
+            "0.02728, 0.0354, 0.06131, 0.137, 0.3164", \
+            "0.04756, 0.05793, 0.08363, 0.1494, 0.3223", \
+            "0.06702, 0.07888, 0.109, 0.1714, 0.3375" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1097, 0.1213, 0.1524, 0.2243, 0.3829", \
-            "0.1384, 0.1498, 0.1811, 0.2533, 0.4112", \
-            "0.1841, 0.1955, 0.2268, 0.299, 0.4581", \
-            "0.2643, 0.2762, 0.308, 0.3803, 0.5388", \
-            "0.3198, 0.3324, 0.365, 0.4376, 0.596" \
+            "0.08036, 0.09112, 0.1209, 0.192, 0.3496", \
+            "0.107, 0.1178, 0.1477, 0.2193, 0.3765", \
+            "0.1444, 0.1551, 0.185, 0.2562, 0.415", \
+            "0.2072, 0.2187, 0.2493, 0.3212, 0.4801", \
+            "0.2458, 0.2585, 0.2903, 0.3632, 0.5223" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02062, 0.03023, 0.06573, 0.1656, 0.3955", \
-            "0.02065, 0.03033, 0.06577, 0.1657, 0.3958", \
-            "0.02097, 0.03056, 0.0659, 0.1656, 0.3958", \
-            "0.02286, 0.0323, 0.06699, 0.1661, 0.3955", \
-            "0.02556, 0.03491, 0.06859, 0.1667, 0.396" \
+            "0.01736, 0.02681, 0.06258, 0.1631, 0.3933", \
+            "0.01739, 0.02689, 0.06262, 0.1632, 0.3935", \
+            "0.01745, 0.02694, 0.06249, 0.1629, 0.3937", \
+            "0.02043, 0.02943, 0.06411, 0.164, 0.3936", \
+            "0.02431, 0.03321, 0.06647, 0.166, 0.3943" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1218, 0.1338, 0.1645, 0.2277, 0.3611", \
-            "0.1503, 0.1623, 0.193, 0.2568, 0.3901", \
-            "0.1962, 0.2082, 0.2388, 0.3021, 0.4364", \
-            "0.2843, 0.2965, 0.3275, 0.3912, 0.5247", \
-            "0.3511, 0.3639, 0.3958, 0.4601, 0.5938" \
+            "0.08951, 0.1005, 0.1287, 0.1898, 0.3219", \
+            "0.1142, 0.1251, 0.1534, 0.2151, 0.3469", \
+            "0.1539, 0.1647, 0.1928, 0.2539, 0.3873", \
+            "0.2349, 0.2463, 0.2752, 0.3374, 0.471", \
+            "0.2986, 0.311, 0.3411, 0.4049, 0.5406" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02288, 0.0316, 0.06038, 0.1375, 0.3181", \
-            "0.02292, 0.03168, 0.06057, 0.1378, 0.3185", \
-            "0.02292, 0.03167, 0.06039, 0.1375, 0.3184", \
-            "0.02425, 0.03293, 0.06144, 0.1381, 0.3179", \
-            "0.02665, 0.03532, 0.06331, 0.139, 0.3187" \
+            "0.01808, 0.02643, 0.05498, 0.1331, 0.3148", \
+            "0.01807, 0.0265, 0.05498, 0.1331, 0.3151", \
+            "0.01787, 0.02627, 0.05476, 0.1327, 0.3148", \
+            "0.02034, 0.02856, 0.05656, 0.1343, 0.3154", \
+            "0.024, 0.03205, 0.05932, 0.1376, 0.3186" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1097, 0.1213, 0.1524, 0.2243, 0.3829", \
-            "0.1384, 0.1498, 0.1811, 0.2533, 0.4112", \
-            "0.1841, 0.1955, 0.2268, 0.299, 0.4581", \
-            "0.2643, 0.2762, 0.3123, 0.3893, 0.5482", \
-            "0.3303, 0.3517, 0.4031, 0.4885, 0.6508" \
+            "0.08036, 0.09112, 0.1209, 0.192, 0.3496", \
+            "0.107, 0.1178, 0.1477, 0.2193, 0.3765", \
+            "0.1444, 0.1551, 0.185, 0.2562, 0.415", \
+            "0.2072, 0.2187, 0.2594, 0.3368, 0.4956", \
+            "0.2525, 0.2754, 0.3318, 0.4214, 0.5854" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02062, 0.03023, 0.06573, 0.1656, 0.3955", \
-            "0.02068, 0.03033, 0.06577, 0.1657, 0.3958", \
-            "0.0271, 0.03648, 0.06985, 0.1673, 0.3962", \
-            "0.04601, 0.057, 0.08791, 0.1761, 0.3998", \
-            "0.06344, 0.07591, 0.1096, 0.1916, 0.4085" \
+            "0.01736, 0.02681, 0.06258, 0.1631, 0.3933", \
+            "0.01874, 0.02776, 0.06275, 0.1633, 0.3935", \
+            "0.02781, 0.03706, 0.0682, 0.1655, 0.3941", \
+            "0.04842, 0.06098, 0.09201, 0.1764, 0.3987", \
+            "0.06808, 0.08197, 0.119, 0.1977, 0.4118" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1218, 0.1338, 0.1645, 0.2277, 0.3611", \
-            "0.1503, 0.1623, 0.193, 0.2568, 0.3901", \
-            "0.1962, 0.2082, 0.2388, 0.3021, 0.4364", \
-            "0.2843, 0.2965, 0.3275, 0.3912, 0.5247", \
-            "0.3511, 0.3639, 0.3982, 0.4781, 0.6194" \
+            "0.08951, 0.1005, 0.1287, 0.1898, 0.3219", \
+            "0.1142, 0.1251, 0.1534, 0.2151, 0.3469", \
+            "0.1539, 0.1647, 0.1928, 0.2539, 0.3873", \
+            "0.2349, 0.2463, 0.2752, 0.3374, 0.471", \
+            "0.2986, 0.311, 0.3411, 0.4049, 0.5406" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02288, 0.0316, 0.06038, 0.1375, 0.3181", \
-            "0.02292, 0.03168, 0.06057, 0.1378, 0.3186", \
-            "0.02877, 0.03753, 0.06541, 0.1406, 0.3193", \
-            "0.04635, 0.05595, 0.08312, 0.1526, 0.3251", \
-            "0.06312, 0.07374, 0.103, 0.1697, 0.3373" \
+            "0.01808, 0.02643, 0.05498, 0.1331, 0.3148", \
+            "0.0188, 0.02677, 0.05498, 0.1331, 0.3151", \
+            "0.02728, 0.0354, 0.06131, 0.137, 0.3164", \
+            "0.04756, 0.05793, 0.08363, 0.1494, 0.3223", \
+            "0.06702, 0.07888, 0.109, 0.1714, 0.3375" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.00823, 0.008459, 0.008936, 0.009243, 0.009417", \
-            "0.007884, 0.007985, 0.008354, 0.008689, 0.008832", \
-            "0.009137, 0.008997, 0.009048, 0.009319, 0.009689", \
-            "0.01737, 0.01666, 0.01605, 0.01586, 0.01596", \
-            "0.02947, 0.02832, 0.02702, 0.02636, 0.02617" \
+            "0.008024, 0.008215, 0.008535, 0.008734, 0.008894", \
+            "0.007897, 0.007981, 0.008254, 0.008454, 0.008526", \
+            "0.008795, 0.008719, 0.008802, 0.009025, 0.009089", \
+            "0.01615, 0.01567, 0.01529, 0.01521, 0.01533", \
+            "0.02703, 0.02617, 0.02534, 0.02495, 0.02487" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01928, 0.01946, 0.01991, 0.02017, 0.02026", \
-            "0.01894, 0.01902, 0.01941, 0.01978, 0.02015", \
-            "0.02046, 0.02025, 0.02033, 0.02065, 0.02103", \
-            "0.02899, 0.02816, 0.02748, 0.02739, 0.02754", \
-            "0.04113, 0.03988, 0.03843, 0.03786, 0.03778" \
+            "0.01442, 0.01429, 0.01487, 0.01507, 0.01524", \
+            "0.01425, 0.01435, 0.01468, 0.01494, 0.01522", \
+            "0.01531, 0.01522, 0.01537, 0.01565, 0.01574", \
+            "0.02287, 0.02233, 0.022, 0.02203, 0.02219", \
+            "0.03376, 0.03286, 0.03201, 0.03175, 0.03178" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007828, 0.008045, 0.008526, 0.008831, 0.009008", \
-            "0.007475, 0.007583, 0.007958, 0.008273, 0.008431", \
-            "0.008724, 0.008583, 0.008633, 0.008896, 0.00925", \
-            "0.01695, 0.01624, 0.01563, 0.01544, 0.01553", \
-            "0.02904, 0.0279, 0.0266, 0.02593, 0.02574" \
+            "0.005651, 0.005853, 0.006162, 0.0064, 0.006517", \
+            "0.005485, 0.005569, 0.005854, 0.006073, 0.006094", \
+            "0.006377, 0.006297, 0.006381, 0.006608, 0.006702", \
+            "0.01374, 0.01325, 0.01287, 0.0128, 0.01291", \
+            "0.02462, 0.02376, 0.02293, 0.02254, 0.02245" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0197, 0.01989, 0.02031, 0.0206, 0.02076", \
-            "0.01936, 0.01946, 0.01984, 0.02022, 0.02055", \
-            "0.02089, 0.02069, 0.02076, 0.02108, 0.02148", \
-            "0.02941, 0.0286, 0.02792, 0.02783, 0.02798", \
-            "0.04157, 0.04032, 0.03887, 0.0383, 0.03822" \
+            "0.01677, 0.01688, 0.01729, 0.01749, 0.01758", \
+            "0.01653, 0.01664, 0.01699, 0.01726, 0.01747", \
+            "0.01758, 0.01751, 0.01765, 0.01794, 0.01807", \
+            "0.02512, 0.02459, 0.02427, 0.02432, 0.02448", \
+            "0.036, 0.0351, 0.03427, 0.03403, 0.03407" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008379, 0.00864, 0.009082, 0.009451, 0.009467", \
-            "0.007591, 0.007744, 0.008133, 0.008414, 0.008431", \
-            "0.009646, 0.009602, 0.009753, 0.01009, 0.01035", \
-            "0.02542, 0.02493, 0.02455, 0.02451, 0.02464", \
-            "0.04914, 0.04824, 0.04735, 0.04694, 0.04693" \
+            "0.004511, 0.004758, 0.005159, 0.005229, 0.005495", \
+            "0.004422, 0.004525, 0.004829, 0.00516, 0.00523", \
+            "0.00768, 0.007565, 0.007629, 0.007872, 0.00816", \
+            "0.02496, 0.02428, 0.0238, 0.02371, 0.02383", \
+            "0.04943, 0.04831, 0.04718, 0.04672, 0.04661" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03528, 0.03542, 0.03587, 0.0363, 0.03642", \
-            "0.03455, 0.0346, 0.03512, 0.03547, 0.03586", \
-            "0.03703, 0.03694, 0.03713, 0.03752, 0.03772", \
-            "0.05329, 0.05271, 0.05234, 0.05245, 0.05273", \
-            "0.07714, 0.07615, 0.07519, 0.07495, 0.07505" \
+            "0.01939, 0.01963, 0.01992, 0.02003, 0.02001", \
+            "0.01951, 0.01962, 0.01995, 0.02032, 0.02024", \
+            "0.02301, 0.02286, 0.023, 0.02322, 0.02359", \
+            "0.04054, 0.03979, 0.0393, 0.03929, 0.0394", \
+            "0.06507, 0.06388, 0.06267, 0.06229, 0.06226" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02878, 0.02903, 0.02887, 0.02965, 0.0303", \
-            "0.02833, 0.02849, 0.02886, 0.02934, 0.02848", \
-            "0.02979, 0.02992, 0.03033, 0.03063, 0.03089", \
-            "0.03857, 0.0386, 0.03889, 0.03929, 0.03934", \
-            "0.05157, 0.05153, 0.05175, 0.0521, 0.05236" \
+            "0.02074, 0.02078, 0.0209, 0.02078, 0.02156", \
+            "0.02083, 0.02096, 0.02114, 0.02141, 0.02138", \
+            "0.02255, 0.02265, 0.02295, 0.02317, 0.02323", \
+            "0.0311, 0.03116, 0.0314, 0.03166, 0.03194", \
+            "0.04347, 0.04339, 0.04352, 0.04378, 0.04389" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0168, 0.01704, 0.01764, 0.01785, 0.01793", \
-            "0.0161, 0.01623, 0.01676, 0.01696, 0.01694", \
-            "0.01721, 0.01733, 0.01777, 0.01817, 0.01834", \
-            "0.02564, 0.02568, 0.02602, 0.02643, 0.02676", \
-            "0.0385, 0.03845, 0.0387, 0.03908, 0.03943" \
+            "0.01234, 0.01256, 0.01283, 0.01306, 0.01319", \
+            "0.01199, 0.01215, 0.01249, 0.01264, 0.0124", \
+            "0.01328, 0.01342, 0.01376, 0.01401, 0.01414", \
+            "0.02222, 0.02223, 0.02245, 0.02277, 0.02285", \
+            "0.0356, 0.03553, 0.03568, 0.03597, 0.03613" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01858, 0.01884, 0.01898, 0.01955, 0.01988", \
-            "0.01796, 0.01811, 0.0185, 0.01888, 0.01846", \
-            "0.01972, 0.01976, 0.02004, 0.02036, 0.02062", \
-            "0.032, 0.03176, 0.03172, 0.0319, 0.03199", \
-            "0.05036, 0.04988, 0.04955, 0.04952, 0.04965" \
+            "0.01262, 0.01277, 0.01303, 0.01301, 0.01353", \
+            "0.01263, 0.01274, 0.01298, 0.01329, 0.01331", \
+            "0.01511, 0.01511, 0.01529, 0.01552, 0.0157", \
+            "0.02803, 0.02772, 0.0276, 0.02768, 0.02788", \
+            "0.04645, 0.04585, 0.04535, 0.04525, 0.04525" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02604, 0.02623, 0.02675, 0.02707, 0.02717", \
-            "0.02533, 0.02541, 0.02594, 0.02622, 0.0264", \
-            "0.02712, 0.02713, 0.02745, 0.02785, 0.02803", \
-            "0.03947, 0.03919, 0.03918, 0.03944, 0.03975", \
-            "0.05782, 0.0573, 0.05694, 0.05702, 0.05724" \
+            "0.01586, 0.01609, 0.01638, 0.01654, 0.0166", \
+            "0.01575, 0.01589, 0.01622, 0.01648, 0.01632", \
+            "0.01815, 0.01814, 0.01838, 0.01862, 0.01887", \
+            "0.03138, 0.03101, 0.03087, 0.03103, 0.03113", \
+            "0.05034, 0.0497, 0.04917, 0.04913, 0.04919" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00378;
-      rise_capacitance : 0.003775;
-      rise_capacitance_range (0.002856, 0.004672);
-      fall_capacitance : 0.003784;
-      fall_capacitance_range (0.002834, 0.004673);
+      capacitance : 0.003219;
+      rise_capacitance : 0.003249;
+      rise_capacitance_range (0.002918, 0.003577);
+      fall_capacitance : 0.003188;
+      fall_capacitance_range (0.002854, 0.003522);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001889");
+          values ("-0.002244");
         }
         fall_power (scalar) {
-          values ("0.002113");
+          values ("0.002272");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003777;
-      rise_capacitance_range (0.002855, 0.004676);
-      fall_capacitance : 0.003786;
-      fall_capacitance_range (0.002834, 0.004676);
+      capacitance : 0.003191;
+      rise_capacitance : 0.003222;
+      rise_capacitance_range (0.002834, 0.003605);
+      fall_capacitance : 0.003161;
+      fall_capacitance_range (0.00277, 0.00355);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002682");
+          values ("-0.00269");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002709");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01118;
-      rise_capacitance : 0.0112;
-      rise_capacitance_range (0.01061, 0.0121);
-      fall_capacitance : 0.01115;
-      fall_capacitance_range (0.01054, 0.01204);
+      capacitance : 0.006622;
+      rise_capacitance : 0.006589;
+      rise_capacitance_range (0.005213, 0.007957);
+      fall_capacitance : 0.006655;
+      fall_capacitance_range (0.005388, 0.007957);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002525");
+          values ("-0.001222");
         }
         fall_power (scalar) {
-          values ("0.01676");
+          values ("0.01049");
         }
       }
     }

@@ -50,18 +50,18 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 18.144;
-    cell_leakage_power : 1004;
+    area : 14.5152;
+    cell_leakage_power : 1018;
     leakage_power () {
-      value : 732.4;
+      value : 700;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 999.2;
+      value : 979;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 795;
+      value : 765.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -69,19 +69,19 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1131;
+      value : 1122;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1062;
+      value : 1045;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 823.9;
+      value : 931;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1091;
+      value : 1207;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1774, 0.2037, 0.2778, 0.4536, 0.8433", \
-            "0.2068, 0.2331, 0.3073, 0.4831, 0.8726", \
-            "0.2997, 0.3259, 0.3997, 0.5759, 0.9657", \
-            "0.531, 0.568, 0.6522, 0.8303, 1.221", \
-            "0.7041, 0.7522, 0.8544, 1.037, 1.426" \
+            "0.1513, 0.1761, 0.2474, 0.4218, 0.811", \
+            "0.1821, 0.2069, 0.2783, 0.4531, 0.8422", \
+            "0.2666, 0.2919, 0.3635, 0.5387, 0.9279", \
+            "0.477, 0.511, 0.5913, 0.7679, 1.157", \
+            "0.6445, 0.6882, 0.7823, 0.9627, 1.352" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05257, 0.07401, 0.1581, 0.3994, 0.9545", \
-            "0.05262, 0.07424, 0.1584, 0.3997, 0.9545", \
-            "0.05712, 0.07684, 0.1593, 0.3995, 0.9545", \
-            "0.1043, 0.1215, 0.1856, 0.4085, 0.9571", \
-            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
+            "0.03959, 0.06205, 0.1491, 0.3934, 0.9489", \
+            "0.03966, 0.06209, 0.1493, 0.3937, 0.949", \
+            "0.04237, 0.06403, 0.15, 0.3938, 0.9491", \
+            "0.06778, 0.08804, 0.1639, 0.3983, 0.9507", \
+            "0.0949, 0.1175, 0.1863, 0.4066, 0.9539" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2243, 0.255, 0.3293, 0.4886, 0.8223", \
-            "0.2515, 0.2805, 0.3546, 0.5136, 0.847", \
-            "0.3398, 0.3685, 0.4425, 0.6025, 0.9361", \
-            "0.5781, 0.6153, 0.6998, 0.8655, 1.203", \
-            "0.7515, 0.7979, 0.898, 1.074, 1.412" \
+            "0.1729, 0.2, 0.2677, 0.4195, 0.7511", \
+            "0.2033, 0.2294, 0.2979, 0.45, 0.782", \
+            "0.2812, 0.3077, 0.3764, 0.529, 0.861", \
+            "0.4651, 0.4994, 0.5787, 0.7362, 1.069", \
+            "0.6007, 0.6434, 0.7357, 0.9001, 1.233" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06105, 0.08289, 0.151, 0.3359, 0.7718", \
-            "0.0617, 0.08251, 0.1515, 0.3362, 0.7718", \
-            "0.06333, 0.08394, 0.1523, 0.3365, 0.7718", \
-            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
-            "0.1496, 0.1698, 0.2222, 0.3747, 0.7879" \
+            "0.04301, 0.06276, 0.1316, 0.322, 0.763", \
+            "0.04309, 0.0629, 0.1318, 0.3224, 0.7631", \
+            "0.04547, 0.06454, 0.1327, 0.3225, 0.7631", \
+            "0.07005, 0.08904, 0.1512, 0.3313, 0.7665", \
+            "0.09638, 0.1173, 0.1759, 0.3446, 0.7717" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.177, 0.2032, 0.2773, 0.4531, 0.8427", \
-            "0.2062, 0.2325, 0.3065, 0.4824, 0.8719", \
-            "0.2994, 0.3255, 0.3993, 0.5755, 0.9653", \
-            "0.5308, 0.5678, 0.652, 0.8301, 1.221", \
-            "0.704, 0.7521, 0.8542, 1.036, 1.425" \
+            "0.1478, 0.1724, 0.2435, 0.4178, 0.8069", \
+            "0.1795, 0.2041, 0.2753, 0.45, 0.839", \
+            "0.2658, 0.291, 0.3623, 0.5375, 0.9267", \
+            "0.4772, 0.5112, 0.5915, 0.7681, 1.158", \
+            "0.6449, 0.6887, 0.7828, 0.963, 1.352" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05246, 0.07392, 0.1581, 0.3993, 0.9544", \
-            "0.05254, 0.07415, 0.1584, 0.3996, 0.9545", \
-            "0.0571, 0.0768, 0.1593, 0.3994, 0.9545", \
-            "0.1043, 0.1216, 0.1856, 0.4085, 0.9571", \
-            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
+            "0.03895, 0.06142, 0.1488, 0.3933, 0.9489", \
+            "0.039, 0.06156, 0.149, 0.3936, 0.9489", \
+            "0.04199, 0.06362, 0.1496, 0.3937, 0.9491", \
+            "0.06783, 0.08794, 0.1638, 0.3984, 0.9509", \
+            "0.09502, 0.1176, 0.1862, 0.4066, 0.9542" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2242, 0.2549, 0.3292, 0.4883, 0.8219", \
-            "0.2517, 0.2807, 0.3549, 0.5136, 0.847", \
-            "0.34, 0.3687, 0.4427, 0.6025, 0.9362", \
-            "0.5782, 0.6155, 0.7, 0.8656, 1.203", \
-            "0.7517, 0.7982, 0.8982, 1.074, 1.412" \
+            "0.1783, 0.2056, 0.2734, 0.4252, 0.7568", \
+            "0.2075, 0.2337, 0.3023, 0.4545, 0.7862", \
+            "0.2841, 0.3106, 0.3794, 0.5321, 0.8641", \
+            "0.4666, 0.5009, 0.5802, 0.7381, 1.072", \
+            "0.6019, 0.6445, 0.7368, 0.9014, 1.235" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.06114, 0.08295, 0.1511, 0.3359, 0.7719", \
-            "0.06178, 0.08256, 0.1516, 0.3362, 0.7718", \
-            "0.06337, 0.08397, 0.1523, 0.3365, 0.7718", \
-            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
-            "0.1496, 0.1698, 0.2221, 0.3747, 0.7879" \
+            "0.04322, 0.06295, 0.1318, 0.3221, 0.7631", \
+            "0.04329, 0.06309, 0.1322, 0.3224, 0.7631", \
+            "0.04566, 0.06478, 0.1329, 0.3225, 0.7631", \
+            "0.06995, 0.08896, 0.1515, 0.3317, 0.7669", \
+            "0.09625, 0.1171, 0.176, 0.345, 0.7722" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1793, 0.2055, 0.2796, 0.4553, 0.845", \
-            "0.2107, 0.237, 0.3111, 0.487, 0.8764", \
-            "0.2987, 0.325, 0.3989, 0.5753, 0.9649", \
-            "0.5298, 0.5644, 0.6476, 0.8264, 1.217", \
-            "0.714, 0.7583, 0.8561, 1.039, 1.429" \
+            "0.1158, 0.1406, 0.2118, 0.3859, 0.7748", \
+            "0.145, 0.1696, 0.2407, 0.4155, 0.8044", \
+            "0.2264, 0.2531, 0.3257, 0.5007, 0.8899", \
+            "0.3914, 0.4316, 0.5179, 0.6945, 1.084", \
+            "0.5149, 0.5657, 0.6727, 0.8552, 1.243" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0472, 0.06991, 0.1563, 0.3992, 0.9544", \
-            "0.04727, 0.06991, 0.1566, 0.3996, 0.9545", \
-            "0.049, 0.07118, 0.1568, 0.3994, 0.9544", \
-            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
-            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
+            "0.03809, 0.0608, 0.1486, 0.3933, 0.9489", \
+            "0.03817, 0.06107, 0.1488, 0.3934, 0.9489", \
+            "0.04719, 0.06783, 0.1511, 0.3936, 0.949", \
+            "0.08396, 0.1058, 0.1738, 0.4016, 0.9523", \
+            "0.1156, 0.143, 0.2088, 0.4144, 0.9566" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2252, 0.2566, 0.3304, 0.4865, 0.8194", \
-            "0.2557, 0.2848, 0.3593, 0.5158, 0.8487", \
-            "0.3347, 0.3637, 0.4381, 0.5952, 0.9284", \
-            "0.5478, 0.5837, 0.6682, 0.8315, 1.167", \
-            "0.7142, 0.7579, 0.8555, 1.027, 1.363" \
+            "0.1361, 0.1623, 0.2294, 0.3798, 0.7109", \
+            "0.1632, 0.1888, 0.2561, 0.407, 0.7378", \
+            "0.2427, 0.27, 0.339, 0.4908, 0.8217", \
+            "0.3965, 0.4342, 0.5162, 0.6732, 1.007", \
+            "0.5032, 0.5499, 0.6485, 0.8132, 1.145" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05571, 0.07622, 0.1454, 0.3331, 0.7716", \
-            "0.05581, 0.07636, 0.1457, 0.3333, 0.7715", \
-            "0.05636, 0.07692, 0.1461, 0.3334, 0.7716", \
-            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
-            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
+            "0.04117, 0.06097, 0.1303, 0.321, 0.7622", \
+            "0.04112, 0.0611, 0.1305, 0.3212, 0.7622", \
+            "0.0487, 0.06734, 0.1332, 0.322, 0.7623", \
+            "0.08299, 0.102, 0.1588, 0.3349, 0.769", \
+            "0.113, 0.1361, 0.1916, 0.3508, 0.7746" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
-            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
-            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
-            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
-            "0.7339, 0.7611, 0.8361, 1.013, 1.403" \
+            "0.1841, 0.2111, 0.282, 0.4562, 0.8467", \
+            "0.2225, 0.2472, 0.3184, 0.4922, 0.8813", \
+            "0.3048, 0.3297, 0.401, 0.5762, 0.9652", \
+            "0.4616, 0.4868, 0.5584, 0.7333, 1.122", \
+            "0.5728, 0.5993, 0.672, 0.8475, 1.236" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
-            "0.04763, 0.07036, 0.1567, 0.3997, 0.9543", \
-            "0.0477, 0.07038, 0.1568, 0.3995, 0.9545", \
-            "0.04912, 0.07152, 0.157, 0.399, 0.9541", \
-            "0.05174, 0.07366, 0.1582, 0.3998, 0.9537" \
+            "0.03964, 0.06209, 0.1492, 0.3934, 0.949", \
+            "0.03968, 0.06225, 0.1494, 0.3938, 0.9489", \
+            "0.03994, 0.06246, 0.1494, 0.3935, 0.949", \
+            "0.04195, 0.06374, 0.1498, 0.3931, 0.9485", \
+            "0.04695, 0.06766, 0.1518, 0.394, 0.9481" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
-            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
-            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
-            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
-            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
+            "0.2111, 0.2371, 0.3051, 0.4564, 0.7892", \
+            "0.2452, 0.2712, 0.3393, 0.4895, 0.8209", \
+            "0.3225, 0.3486, 0.4169, 0.5692, 0.9005", \
+            "0.4914, 0.5175, 0.5857, 0.7376, 1.068", \
+            "0.6277, 0.6548, 0.7242, 0.8771, 1.208" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05582, 0.07635, 0.1455, 0.3331, 0.7715", \
-            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
-            "0.05595, 0.07651, 0.1459, 0.3336, 0.7718", \
-            "0.05632, 0.07676, 0.1458, 0.3324, 0.771", \
-            "0.05797, 0.07832, 0.147, 0.3335, 0.7706" \
+            "0.04321, 0.06299, 0.1318, 0.3221, 0.763", \
+            "0.0433, 0.06305, 0.1321, 0.3222, 0.7631", \
+            "0.04329, 0.06313, 0.1322, 0.3224, 0.7632", \
+            "0.0442, 0.06383, 0.1321, 0.321, 0.762", \
+            "0.04828, 0.06728, 0.1345, 0.3232, 0.762" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
-            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
-            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
-            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
-            "0.7339, 0.7611, 0.8561, 1.039, 1.429" \
+            "0.1841, 0.2111, 0.282, 0.4562, 0.8467", \
+            "0.2225, 0.2472, 0.3184, 0.4922, 0.8813", \
+            "0.3048, 0.3297, 0.401, 0.5762, 0.9652", \
+            "0.4616, 0.4868, 0.5584, 0.7333, 1.122", \
+            "0.5728, 0.5993, 0.6727, 0.8552, 1.243" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
-            "0.04763, 0.07036, 0.1567, 0.3997, 0.9545", \
-            "0.049, 0.07118, 0.1568, 0.3995, 0.9545", \
-            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
-            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
+            "0.03964, 0.06209, 0.1492, 0.3934, 0.949", \
+            "0.03968, 0.06225, 0.1494, 0.3938, 0.9489", \
+            "0.04719, 0.06783, 0.1511, 0.3936, 0.949", \
+            "0.08396, 0.1058, 0.1738, 0.4016, 0.9523", \
+            "0.1156, 0.143, 0.2088, 0.4144, 0.9566" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
-            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
-            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
-            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
-            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
+            "0.2111, 0.2371, 0.3051, 0.4564, 0.7892", \
+            "0.2452, 0.2712, 0.3393, 0.4895, 0.8209", \
+            "0.3225, 0.3486, 0.4169, 0.5692, 0.9005", \
+            "0.4914, 0.5175, 0.5857, 0.7376, 1.068", \
+            "0.6277, 0.6548, 0.7242, 0.8771, 1.208" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.05582, 0.07635, 0.1455, 0.3331, 0.7716", \
-            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
-            "0.05636, 0.07692, 0.1461, 0.3336, 0.7718", \
-            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
-            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
+            "0.04321, 0.06299, 0.1318, 0.3221, 0.763", \
+            "0.0433, 0.06305, 0.1321, 0.3222, 0.7631", \
+            "0.0487, 0.06734, 0.1332, 0.3224, 0.7632", \
+            "0.08299, 0.102, 0.1588, 0.3349, 0.769", \
+            "0.113, 0.1361, 0.1916, 0.3508, 0.7746" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005274, 0.00583, 0.006127, 0.006352, 0.006471", \
-            "0.005401, 0.005564, 0.005866, 0.006041, 0.006125", \
-            "0.005192, 0.005295, 0.005524, 0.005757, 0.005906", \
-            "0.005877, 0.00586, 0.005953, 0.006138, 0.006321", \
-            "0.007345, 0.007217, 0.007184, 0.007294, 0.007456" \
+            "0.005192, 0.005429, 0.005622, 0.005767, 0.005848", \
+            "0.005175, 0.005291, 0.005506, 0.005595, 0.005653", \
+            "0.005078, 0.005164, 0.005346, 0.005502, 0.005592", \
+            "0.005467, 0.005469, 0.005555, 0.005701, 0.005827", \
+            "0.006568, 0.006485, 0.006494, 0.00659, 0.006706" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008858, 0.01263, 0.01293, 0.01316, 0.01323", \
-            "0.01212, 0.01231, 0.01264, 0.01284, 0.01296", \
-            "0.01198, 0.0121, 0.01237, 0.0126, 0.01276", \
-            "0.01275, 0.01271, 0.0128, 0.01303, 0.01322", \
-            "0.01422, 0.01405, 0.01399, 0.01411, 0.0143" \
+            "0.008571, 0.009252, 0.00943, 0.009854, 0.008277", \
+            "0.008947, 0.009092, 0.009367, 0.00946, 0.009656", \
+            "0.008892, 0.008994, 0.00924, 0.009407, 0.009539", \
+            "0.009322, 0.009322, 0.009437, 0.00963, 0.009777", \
+            "0.01045, 0.01035, 0.01038, 0.01051, 0.01065" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0051, 0.005565, 0.005869, 0.006089, 0.006196", \
-            "0.005148, 0.005308, 0.005605, 0.005777, 0.005855", \
-            "0.004935, 0.005036, 0.005261, 0.005488, 0.00563", \
-            "0.005614, 0.005597, 0.005686, 0.005867, 0.006044", \
-            "0.007076, 0.006947, 0.006913, 0.00702, 0.007177" \
+            "0.003832, 0.004046, 0.00425, 0.004382, 0.004461", \
+            "0.003765, 0.003887, 0.004095, 0.004182, 0.004235", \
+            "0.00364, 0.003727, 0.00391, 0.004078, 0.004166", \
+            "0.004021, 0.004023, 0.004109, 0.004255, 0.004381", \
+            "0.005123, 0.005049, 0.005047, 0.005144, 0.00526" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.008977, 0.01289, 0.0132, 0.01342, 0.01348", \
-            "0.01239, 0.01258, 0.01292, 0.0131, 0.01321", \
-            "0.01227, 0.01238, 0.01265, 0.01288, 0.01304", \
-            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351", \
-            "0.0145, 0.01433, 0.01427, 0.0144, 0.01459" \
+            "0.00978, 0.01075, 0.01084, 0.01095, 0.01067", \
+            "0.01032, 0.01048, 0.01074, 0.01083, 0.011", \
+            "0.01024, 0.01035, 0.0106, 0.01079, 0.01093", \
+            "0.01066, 0.01066, 0.01079, 0.011, 0.01116", \
+            "0.01179, 0.01171, 0.01173, 0.01187, 0.01203" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.005897, 0.006394, 0.006688, 0.006913, 0.007017", \
-            "0.005504, 0.005698, 0.005978, 0.006053, 0.006138", \
-            "0.005126, 0.005246, 0.005499, 0.005778, 0.005912", \
-            "0.006162, 0.006184, 0.006317, 0.006536, 0.006722", \
-            "0.008677, 0.008616, 0.008646, 0.008798, 0.008975" \
+            "0.00355, 0.0038, 0.00399, 0.004134, 0.004128", \
+            "0.003081, 0.003223, 0.003442, 0.003504, 0.003541", \
+            "0.003042, 0.003129, 0.003317, 0.003512, 0.003607", \
+            "0.004862, 0.004845, 0.004924, 0.005072, 0.005198", \
+            "0.007957, 0.007835, 0.00782, 0.007918, 0.008036" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01941, 0.02324, 0.02332, 0.02362, 0.02242", \
-            "0.02213, 0.02229, 0.0227, 0.02293, 0.0232", \
-            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228", \
-            "0.02296, 0.02297, 0.02315, 0.02343, 0.02365", \
-            "0.02547, 0.02538, 0.02541, 0.02561, 0.02583" \
+            "0.01255, 0.01284, 0.01308, 0.01339, 0.01195", \
+            "0.01219, 0.01236, 0.01253, 0.01265, 0.01238", \
+            "0.01224, 0.01231, 0.01253, 0.0127, 0.01279", \
+            "0.01398, 0.01395, 0.01405, 0.0142, 0.01433", \
+            "0.01699, 0.01686, 0.01683, 0.01695, 0.01707" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0188, 0.01912, 0.01933, 0.01982, 0.01933", \
-            "0.01832, 0.01861, 0.01889, 0.01816, 0.02038", \
-            "0.01822, 0.01839, 0.01876, 0.01911, 0.01906", \
-            "0.01886, 0.019, 0.01927, 0.01953, 0.01967", \
-            "0.02024, 0.02036, 0.02059, 0.02084, 0.02101" \
+            "0.01221, 0.01341, 0.01352, 0.01361, 0.01503", \
+            "0.01311, 0.01323, 0.0134, 0.0138, 0.01269", \
+            "0.01317, 0.01327, 0.01349, 0.01362, 0.01371", \
+            "0.0139, 0.01401, 0.0142, 0.01436, 0.01445", \
+            "0.01527, 0.01535, 0.01552, 0.0157, 0.01579" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01115, 0.0115, 0.01178, 0.01203, 0.01229", \
-            "0.01069, 0.01086, 0.01122, 0.01137, 0.01148", \
-            "0.01035, 0.01051, 0.01085, 0.01104, 0.01116", \
-            "0.01097, 0.01111, 0.01141, 0.01167, 0.0118", \
-            "0.0124, 0.0125, 0.01278, 0.01304, 0.01319" \
+            "0.006822, 0.008373, 0.008538, 0.008709, 0.008851", \
+            "0.007825, 0.007968, 0.008206, 0.008305, 0.008387", \
+            "0.007618, 0.007758, 0.007999, 0.008172, 0.008245", \
+            "0.008279, 0.008391, 0.008619, 0.00881, 0.008902", \
+            "0.00977, 0.009853, 0.01005, 0.01026, 0.01037" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01235, 0.01276, 0.01301, 0.01336, 0.01318", \
-            "0.01191, 0.01215, 0.01243, 0.0121, 0.01326", \
-            "0.01167, 0.01182, 0.01213, 0.01244, 0.01248", \
-            "0.01251, 0.01259, 0.0128, 0.01304, 0.0132", \
-            "0.01446, 0.01449, 0.01462, 0.01482, 0.01499" \
+            "0.007877, 0.008606, 0.008755, 0.00887, 0.009579", \
+            "0.008097, 0.008228, 0.008418, 0.008654, 0.008116", \
+            "0.008107, 0.0082, 0.008404, 0.008567, 0.008658", \
+            "0.009379, 0.009425, 0.009561, 0.009718, 0.009823", \
+            "0.01161, 0.01159, 0.01167, 0.01181, 0.01191" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01528, 0.01737, 0.01755, 0.01782, 0.01736", \
-            "0.01641, 0.01657, 0.01696, 0.01715, 0.01734", \
-            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698", \
-            "0.01697, 0.01704, 0.01728, 0.01755, 0.01772", \
-            "0.01894, 0.01894, 0.0191, 0.01933, 0.01951" \
+            "0.009687, 0.0106, 0.01081, 0.01105, 0.0104", \
+            "0.01001, 0.01016, 0.01037, 0.01048, 0.01038", \
+            "0.009927, 0.01003, 0.01026, 0.01044, 0.01052", \
+            "0.01113, 0.01117, 0.01133, 0.01151, 0.01161", \
+            "0.01338, 0.01335, 0.01344, 0.0136, 0.01372" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003531;
-      rise_capacitance : 0.003529;
-      rise_capacitance_range (0.002693, 0.004341);
-      fall_capacitance : 0.003534;
-      fall_capacitance_range (0.002672, 0.004341);
+      capacitance : 0.002898;
+      rise_capacitance : 0.002931;
+      rise_capacitance_range (0.002621, 0.003235);
+      fall_capacitance : 0.002865;
+      fall_capacitance_range (0.002557, 0.003171);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001183");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.001319");
+          values ("0.00134");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003533;
-      rise_capacitance : 0.00353;
-      rise_capacitance_range (0.002693, 0.004344);
-      fall_capacitance : 0.003535;
-      fall_capacitance_range (0.002671, 0.004344);
+      capacitance : 0.00287;
+      rise_capacitance : 0.002903;
+      rise_capacitance_range (0.002538, 0.003263);
+      fall_capacitance : 0.002837;
+      fall_capacitance_range (0.002474, 0.003199);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001706");
+          values ("-0.001608");
         }
         fall_power (scalar) {
-          values ("0.001834");
+          values ("0.001629");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01053;
-      rise_capacitance : 0.01056;
-      rise_capacitance_range (0.009972, 0.01141);
-      fall_capacitance : 0.0105;
-      fall_capacitance_range (0.009904, 0.01134);
+      capacitance : 0.006139;
+      rise_capacitance : 0.006109;
+      rise_capacitance_range (0.004896, 0.007313);
+      fall_capacitance : 0.006169;
+      fall_capacitance_range (0.005059, 0.007314);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001301");
+          values ("-0.0006734");
         }
         fall_power (scalar) {
-          values ("0.01075");
+          values ("0.00649");
         }
       }
     }

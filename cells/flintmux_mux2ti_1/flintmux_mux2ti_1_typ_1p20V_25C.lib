@@ -50,18 +50,18 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_1) {
-    area : 18.144;
-    cell_leakage_power : 187.1;
+    area : 14.5152;
+    cell_leakage_power : 173.7;
     leakage_power () {
-      value : 202.6;
+      value : 177.9;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 195.1;
+      value : 191.8;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 196.1;
+      value : 172.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -69,19 +69,19 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 195.8;
+      value : 193.2;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 188.6;
+      value : 186.2;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 169;
+      value : 143;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 161.5;
+      value : 137.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1098, 0.1266, 0.1741, 0.2863, 0.5341", \
-            "0.139, 0.1558, 0.2031, 0.3157, 0.5644", \
-            "0.2184, 0.2366, 0.2852, 0.3979, 0.6468", \
-            "0.3745, 0.4016, 0.4611, 0.5756, 0.8244", \
-            "0.4878, 0.5216, 0.5961, 0.7176, 0.9655" \
+            "0.09559, 0.1115, 0.1572, 0.2685, 0.5155", \
+            "0.1232, 0.1391, 0.1848, 0.2968, 0.5452", \
+            "0.1906, 0.208, 0.255, 0.3671, 0.6157", \
+            "0.3314, 0.3564, 0.4123, 0.5261, 0.7747", \
+            "0.4425, 0.4736, 0.5415, 0.6605, 0.9094" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03285, 0.04681, 0.1014, 0.2574, 0.6166", \
-            "0.03295, 0.04692, 0.1016, 0.2576, 0.6167", \
-            "0.04328, 0.05513, 0.1055, 0.2583, 0.6166", \
-            "0.07868, 0.09208, 0.1318, 0.2678, 0.6204", \
-            "0.1091, 0.125, 0.1666, 0.2859, 0.6246" \
+            "0.02504, 0.03958, 0.0959, 0.2539, 0.6132", \
+            "0.02513, 0.03973, 0.09594, 0.2539, 0.6134", \
+            "0.03038, 0.04414, 0.09822, 0.2546, 0.6134", \
+            "0.05187, 0.06623, 0.1127, 0.2596, 0.6155", \
+            "0.07111, 0.08841, 0.1335, 0.2692, 0.6191" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1442, 0.1624, 0.2085, 0.3047, 0.5037", \
-            "0.1695, 0.1877, 0.2337, 0.3301, 0.5298", \
-            "0.2495, 0.2686, 0.3157, 0.4121, 0.6123", \
-            "0.4122, 0.4385, 0.4965, 0.5997, 0.8029", \
-            "0.5314, 0.5634, 0.6339, 0.7485, 0.954" \
+            "0.1129, 0.1298, 0.1718, 0.2634, 0.4608", \
+            "0.139, 0.1554, 0.1978, 0.2898, 0.4885", \
+            "0.2002, 0.2181, 0.2623, 0.3554, 0.5542", \
+            "0.3228, 0.347, 0.4007, 0.4989, 0.6986", \
+            "0.412, 0.4416, 0.506, 0.6119, 0.8138" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03814, 0.05155, 0.0934, 0.2045, 0.4661", \
-            "0.03838, 0.0515, 0.0937, 0.2045, 0.4661", \
-            "0.04586, 0.05791, 0.09719, 0.2061, 0.4664", \
-            "0.07976, 0.09252, 0.127, 0.2236, 0.4754", \
-            "0.1088, 0.1234, 0.1601, 0.2464, 0.4834" \
+            "0.02714, 0.03932, 0.08101, 0.1951, 0.4604", \
+            "0.02715, 0.03948, 0.08125, 0.1952, 0.4607", \
+            "0.03206, 0.04404, 0.08446, 0.1965, 0.4608", \
+            "0.05217, 0.06495, 0.102, 0.2063, 0.4652", \
+            "0.07081, 0.08574, 0.1232, 0.2202, 0.4712" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1096, 0.1263, 0.1737, 0.286, 0.5338", \
-            "0.1387, 0.1554, 0.2027, 0.3153, 0.564", \
-            "0.2183, 0.2365, 0.285, 0.3977, 0.6466", \
-            "0.3744, 0.4015, 0.461, 0.5755, 0.8242", \
-            "0.4878, 0.5215, 0.596, 0.7175, 0.9654" \
+            "0.09314, 0.1089, 0.1544, 0.2658, 0.5128", \
+            "0.1219, 0.1376, 0.1832, 0.2951, 0.5434", \
+            "0.1903, 0.2077, 0.2546, 0.3667, 0.6153", \
+            "0.3316, 0.3566, 0.4125, 0.5263, 0.7749", \
+            "0.4426, 0.4738, 0.5418, 0.6607, 0.9096" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03278, 0.04675, 0.1014, 0.2574, 0.6166", \
-            "0.03289, 0.04687, 0.1016, 0.2576, 0.6166", \
-            "0.04327, 0.05514, 0.1055, 0.2583, 0.6166", \
-            "0.07869, 0.0921, 0.1318, 0.2678, 0.6204", \
-            "0.1091, 0.125, 0.1666, 0.2859, 0.6246" \
+            "0.02465, 0.0392, 0.09569, 0.2538, 0.6132", \
+            "0.02472, 0.03935, 0.09578, 0.2539, 0.6133", \
+            "0.03024, 0.044, 0.09812, 0.2546, 0.6135", \
+            "0.05196, 0.06631, 0.1126, 0.2596, 0.6157", \
+            "0.07123, 0.08854, 0.1335, 0.2692, 0.6192" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1441, 0.1624, 0.2086, 0.3046, 0.5035", \
-            "0.1696, 0.1878, 0.2339, 0.3301, 0.5298", \
-            "0.2496, 0.2687, 0.3158, 0.4122, 0.6124", \
-            "0.4124, 0.4386, 0.4966, 0.5998, 0.8029", \
-            "0.5316, 0.5635, 0.634, 0.7486, 0.954" \
+            "0.1162, 0.1331, 0.1752, 0.2668, 0.4642", \
+            "0.1412, 0.1577, 0.2002, 0.2923, 0.491", \
+            "0.2016, 0.2195, 0.2638, 0.357, 0.5558", \
+            "0.3236, 0.3478, 0.4014, 0.4996, 0.6995", \
+            "0.4126, 0.4421, 0.5064, 0.6125, 0.8145" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0382, 0.05158, 0.09342, 0.2045, 0.4661", \
-            "0.03843, 0.05153, 0.09372, 0.2046, 0.4661", \
-            "0.04587, 0.05794, 0.09717, 0.2061, 0.4664", \
-            "0.07978, 0.09251, 0.127, 0.2234, 0.4754", \
-            "0.1088, 0.1234, 0.16, 0.2462, 0.4833" \
+            "0.02722, 0.03941, 0.0811, 0.1952, 0.4605", \
+            "0.02726, 0.03951, 0.08125, 0.1953, 0.4607", \
+            "0.03212, 0.0441, 0.08471, 0.1967, 0.4608", \
+            "0.05203, 0.06489, 0.102, 0.2066, 0.4655", \
+            "0.07072, 0.0857, 0.1232, 0.2203, 0.4714" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1113, 0.1281, 0.1754, 0.2875, 0.535", \
-            "0.1399, 0.1566, 0.204, 0.3166, 0.5655", \
-            "0.2122, 0.2302, 0.2788, 0.3918, 0.6407", \
-            "0.3672, 0.3925, 0.4506, 0.566, 0.815", \
-            "0.4865, 0.518, 0.5887, 0.7103, 0.9593" \
+            "0.07269, 0.0886, 0.1342, 0.2454, 0.4929", \
+            "0.1019, 0.1176, 0.1631, 0.2745, 0.5222", \
+            "0.1617, 0.1808, 0.2287, 0.3411, 0.5895", \
+            "0.2713, 0.3, 0.3617, 0.4758, 0.724", \
+            "0.353, 0.3878, 0.4655, 0.589, 0.8377" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02961, 0.04433, 0.1002, 0.2574, 0.6166", \
-            "0.02971, 0.0444, 0.1004, 0.2577, 0.6167", \
-            "0.03482, 0.04888, 0.1027, 0.2582, 0.6168", \
-            "0.05885, 0.07335, 0.1197, 0.2648, 0.6195", \
-            "0.08114, 0.09833, 0.144, 0.2765, 0.6233" \
+            "0.02398, 0.03871, 0.09553, 0.2538, 0.6132", \
+            "0.02438, 0.03911, 0.09578, 0.2539, 0.6132", \
+            "0.03565, 0.04847, 0.1003, 0.2552, 0.6133", \
+            "0.06209, 0.079, 0.1223, 0.2623, 0.6169", \
+            "0.0855, 0.1059, 0.1534, 0.2784, 0.6219" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1452, 0.1639, 0.2098, 0.3045, 0.5028", \
-            "0.1704, 0.1886, 0.2348, 0.3299, 0.5294", \
-            "0.2364, 0.2556, 0.3031, 0.399, 0.5987", \
-            "0.3816, 0.4065, 0.4636, 0.566, 0.7678", \
-            "0.4928, 0.5229, 0.5905, 0.7014, 0.9057" \
+            "0.08756, 0.1039, 0.1455, 0.2365, 0.4334", \
+            "0.1147, 0.1307, 0.1724, 0.2637, 0.4614", \
+            "0.1739, 0.1926, 0.2374, 0.331, 0.5291", \
+            "0.2768, 0.3034, 0.3602, 0.4582, 0.6576", \
+            "0.35, 0.3822, 0.4527, 0.5613, 0.7627" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03485, 0.0476, 0.0897, 0.2024, 0.4659", \
-            "0.03489, 0.04765, 0.08994, 0.2024, 0.4659", \
-            "0.03909, 0.05163, 0.09253, 0.2033, 0.4662", \
-            "0.06087, 0.07407, 0.1125, 0.2163, 0.4727", \
-            "0.08227, 0.09722, 0.1359, 0.2324, 0.4797" \
+            "0.02582, 0.03809, 0.08012, 0.1945, 0.4599", \
+            "0.02583, 0.03833, 0.08025, 0.1948, 0.4602", \
+            "0.03599, 0.04731, 0.08674, 0.1975, 0.4604", \
+            "0.06161, 0.07543, 0.1098, 0.2092, 0.4669", \
+            "0.08444, 0.1013, 0.139, 0.2287, 0.4742" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1643, 0.1822, 0.2293, 0.3416, 0.5895", \
-            "0.1971, 0.214, 0.2616, 0.3747, 0.6232", \
-            "0.268, 0.2848, 0.3324, 0.4454, 0.6947", \
-            "0.3968, 0.4141, 0.4618, 0.5748, 0.8237", \
-            "0.4894, 0.5074, 0.5559, 0.669, 0.918" \
+            "0.1182, 0.1341, 0.1796, 0.2909, 0.5383", \
+            "0.1514, 0.1673, 0.2128, 0.3242, 0.573", \
+            "0.2097, 0.2255, 0.271, 0.383, 0.632", \
+            "0.3117, 0.3282, 0.3743, 0.4863, 0.7347", \
+            "0.3813, 0.3993, 0.4466, 0.5592, 0.8081" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02988, 0.04454, 0.1004, 0.2574, 0.6166", \
-            "0.02996, 0.04459, 0.1005, 0.2576, 0.6168", \
-            "0.03017, 0.04477, 0.1006, 0.2576, 0.6168", \
-            "0.03189, 0.04626, 0.1012, 0.2575, 0.6164", \
-            "0.03479, 0.04878, 0.1027, 0.2581, 0.6167" \
+            "0.02508, 0.03962, 0.09596, 0.2539, 0.6132", \
+            "0.02512, 0.03972, 0.09609, 0.2538, 0.6135", \
+            "0.02513, 0.0396, 0.09588, 0.2542, 0.6134", \
+            "0.02814, 0.04193, 0.09703, 0.254, 0.6127", \
+            "0.03288, 0.04598, 0.09922, 0.2553, 0.6136" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1871, 0.2054, 0.2514, 0.346, 0.5453", \
-            "0.2201, 0.2383, 0.2845, 0.3791, 0.5776", \
-            "0.2876, 0.3059, 0.352, 0.4473, 0.6467", \
-            "0.4202, 0.4385, 0.4847, 0.5798, 0.7791", \
-            "0.5216, 0.5403, 0.5872, 0.6828, 0.8823" \
+            "0.1354, 0.1519, 0.194, 0.2854, 0.4824", \
+            "0.166, 0.1824, 0.2247, 0.3161, 0.5149", \
+            "0.2222, 0.2385, 0.2803, 0.3724, 0.5712", \
+            "0.3382, 0.3549, 0.3974, 0.4895, 0.6878", \
+            "0.43, 0.4477, 0.4917, 0.585, 0.7845" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03493, 0.04768, 0.08981, 0.2024, 0.4658", \
-            "0.03498, 0.04777, 0.09005, 0.2029, 0.4662", \
-            "0.03492, 0.04777, 0.09005, 0.2029, 0.4661", \
-            "0.03566, 0.04839, 0.09036, 0.2027, 0.4652", \
-            "0.03775, 0.05035, 0.09168, 0.2035, 0.4659" \
+            "0.02721, 0.03946, 0.08117, 0.1952, 0.4605", \
+            "0.02723, 0.03952, 0.08138, 0.1952, 0.4607", \
+            "0.02683, 0.03902, 0.08084, 0.1953, 0.4605", \
+            "0.02871, 0.04077, 0.08195, 0.1951, 0.4594", \
+            "0.03278, 0.04445, 0.08474, 0.1976, 0.4613" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1643, 0.1822, 0.2293, 0.3416, 0.5895", \
-            "0.1971, 0.214, 0.2616, 0.3747, 0.6232", \
-            "0.268, 0.2848, 0.3324, 0.4454, 0.6947", \
-            "0.3968, 0.4141, 0.4618, 0.5748, 0.8237", \
-            "0.4894, 0.518, 0.5887, 0.7103, 0.9593" \
+            "0.1182, 0.1341, 0.1796, 0.2909, 0.5383", \
+            "0.1514, 0.1673, 0.2128, 0.3242, 0.573", \
+            "0.2097, 0.2255, 0.271, 0.383, 0.632", \
+            "0.3117, 0.3282, 0.3743, 0.4863, 0.7347", \
+            "0.3813, 0.3993, 0.4655, 0.589, 0.8377" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02988, 0.04454, 0.1004, 0.2574, 0.6166", \
-            "0.02996, 0.04459, 0.1005, 0.2577, 0.6168", \
-            "0.03482, 0.04888, 0.1027, 0.2582, 0.6168", \
-            "0.05885, 0.07335, 0.1197, 0.2648, 0.6195", \
-            "0.08114, 0.09833, 0.144, 0.2765, 0.6233" \
+            "0.02508, 0.03962, 0.09596, 0.2539, 0.6132", \
+            "0.02512, 0.03972, 0.09609, 0.2539, 0.6135", \
+            "0.03565, 0.04847, 0.1003, 0.2552, 0.6134", \
+            "0.06209, 0.079, 0.1223, 0.2623, 0.6169", \
+            "0.0855, 0.1059, 0.1534, 0.2784, 0.6219" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.1871, 0.2054, 0.2514, 0.346, 0.5453", \
-            "0.2201, 0.2383, 0.2845, 0.3791, 0.5776", \
-            "0.2876, 0.3059, 0.352, 0.4473, 0.6467", \
-            "0.4202, 0.4385, 0.4847, 0.5798, 0.7791", \
-            "0.5216, 0.5403, 0.5905, 0.7014, 0.9057" \
+            "0.1354, 0.1519, 0.194, 0.2854, 0.4824", \
+            "0.166, 0.1824, 0.2247, 0.3161, 0.5149", \
+            "0.2222, 0.2385, 0.2803, 0.3724, 0.5712", \
+            "0.3382, 0.3549, 0.3974, 0.4895, 0.6878", \
+            "0.43, 0.4477, 0.4917, 0.585, 0.7845" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.03493, 0.04768, 0.08981, 0.2024, 0.4659", \
-            "0.03498, 0.04777, 0.09005, 0.2029, 0.4662", \
-            "0.03909, 0.05163, 0.09253, 0.2033, 0.4662", \
-            "0.06087, 0.07407, 0.1125, 0.2163, 0.4727", \
-            "0.08227, 0.09722, 0.1359, 0.2324, 0.4797" \
+            "0.02721, 0.03946, 0.08117, 0.1952, 0.4605", \
+            "0.02723, 0.03952, 0.08138, 0.1952, 0.4607", \
+            "0.03599, 0.04731, 0.08674, 0.1975, 0.4605", \
+            "0.06161, 0.07543, 0.1098, 0.2092, 0.4669", \
+            "0.08444, 0.1013, 0.139, 0.2287, 0.4742" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006799, 0.007058, 0.00745, 0.007747, 0.007855", \
-            "0.006461, 0.006645, 0.006978, 0.007281, 0.007305", \
-            "0.006475, 0.006535, 0.006761, 0.007103, 0.007295", \
-            "0.008775, 0.008598, 0.00855, 0.008697, 0.008918", \
-            "0.01266, 0.01224, 0.01195, 0.01193, 0.01206" \
+            "0.006508, 0.006704, 0.006994, 0.00712, 0.007231", \
+            "0.006383, 0.006507, 0.006745, 0.006932, 0.00682", \
+            "0.006374, 0.006439, 0.006629, 0.006847, 0.007079", \
+            "0.008079, 0.007977, 0.007976, 0.008107, 0.008266", \
+            "0.01132, 0.01106, 0.01089, 0.01091, 0.01102" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01502, 0.01576, 0.01614, 0.01644, 0.01652", \
-            "0.01513, 0.01529, 0.01573, 0.01599, 0.01603", \
-            "0.01528, 0.01533, 0.0156, 0.01594, 0.01611", \
-            "0.01776, 0.01752, 0.01746, 0.01766, 0.01789", \
-            "0.02169, 0.02119, 0.02084, 0.02086, 0.02103" \
+            "0.01144, 0.01167, 0.0119, 0.01212, 0.01219", \
+            "0.01129, 0.01146, 0.01178, 0.01199, 0.01205", \
+            "0.01137, 0.01145, 0.01169, 0.01195, 0.01216", \
+            "0.01322, 0.01309, 0.01313, 0.01331, 0.01349", \
+            "0.01653, 0.01622, 0.01607, 0.01615, 0.0163" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.006488, 0.006727, 0.007117, 0.007416, 0.00749", \
-            "0.006142, 0.006318, 0.00665, 0.006941, 0.006971", \
-            "0.006148, 0.006207, 0.006429, 0.006761, 0.006958", \
-            "0.008441, 0.008264, 0.008214, 0.008357, 0.008572", \
-            "0.01232, 0.0119, 0.01161, 0.01158, 0.01171" \
+            "0.004678, 0.004873, 0.005141, 0.005317, 0.005386", \
+            "0.004515, 0.004646, 0.004901, 0.005072, 0.004985", \
+            "0.004483, 0.004548, 0.004738, 0.004949, 0.005153", \
+            "0.00619, 0.006087, 0.006085, 0.006216, 0.006373", \
+            "0.009435, 0.009172, 0.009, 0.00902, 0.009131" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01531, 0.01611, 0.0165, 0.01679, 0.01671", \
-            "0.01546, 0.01565, 0.01606, 0.01634, 0.01639", \
-            "0.01563, 0.01568, 0.01594, 0.01629, 0.01646", \
-            "0.01812, 0.01788, 0.01782, 0.01801, 0.01825", \
-            "0.02205, 0.02155, 0.0212, 0.02121, 0.02139" \
+            "0.01324, 0.01353, 0.01373, 0.01395, 0.01429", \
+            "0.01307, 0.01323, 0.01358, 0.01378, 0.0139", \
+            "0.01314, 0.0132, 0.01346, 0.01375, 0.01396", \
+            "0.01495, 0.01484, 0.01489, 0.01509, 0.01528", \
+            "0.01827, 0.01797, 0.01783, 0.01792, 0.01809" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.007225, 0.007491, 0.007895, 0.008194, 0.008153", \
-            "0.006355, 0.006545, 0.006817, 0.007158, 0.007073", \
-            "0.006336, 0.00643, 0.006697, 0.007044, 0.007245", \
-            "0.01028, 0.01019, 0.01023, 0.01043, 0.01063", \
-            "0.01747, 0.01721, 0.01705, 0.01712, 0.01728" \
+            "0.004021, 0.004298, 0.004611, 0.004613, 0.004683", \
+            "0.003475, 0.003626, 0.003923, 0.004102, 0.004085", \
+            "0.004089, 0.004144, 0.004334, 0.004552, 0.004706", \
+            "0.009276, 0.009119, 0.009104, 0.009237, 0.009382", \
+            "0.01729, 0.0169, 0.01668, 0.01669, 0.01681" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02814, 0.02879, 0.02923, 0.02938, 0.02956", \
-            "0.02765, 0.02785, 0.02825, 0.02847, 0.02829", \
-            "0.02785, 0.02792, 0.02827, 0.02865, 0.02897", \
-            "0.03201, 0.03192, 0.03198, 0.03225, 0.03254", \
-            "0.03935, 0.03901, 0.03886, 0.03901, 0.03924" \
+            "0.01578, 0.01594, 0.01626, 0.01633, 0.01651", \
+            "0.01527, 0.01545, 0.01576, 0.0159, 0.01571", \
+            "0.01603, 0.01608, 0.01631, 0.01655, 0.01663", \
+            "0.02127, 0.0211, 0.0211, 0.02127, 0.02144", \
+            "0.02931, 0.02888, 0.02865, 0.02871, 0.02884" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.0226, 0.02372, 0.02422, 0.02435, 0.02418", \
-            "0.02271, 0.02325, 0.02333, 0.02363, 0.02318", \
-            "0.02289, 0.02313, 0.02351, 0.02381, 0.02408", \
-            "0.02532, 0.02542, 0.02577, 0.02607, 0.02628", \
-            "0.0293, 0.0294, 0.02965, 0.02996, 0.03014" \
+            "0.01662, 0.01676, 0.01689, 0.01702, 0.01656", \
+            "0.01652, 0.01664, 0.01679, 0.01702, 0.01832", \
+            "0.01685, 0.017, 0.01727, 0.01745, 0.01762", \
+            "0.0193, 0.01941, 0.01965, 0.01989, 0.02005", \
+            "0.02312, 0.02321, 0.02341, 0.02364, 0.02375" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01264, 0.01413, 0.0145, 0.01481, 0.01494", \
-            "0.01305, 0.01332, 0.01367, 0.01396, 0.01412", \
-            "0.01301, 0.01318, 0.0136, 0.01393, 0.01415", \
-            "0.01523, 0.01537, 0.01573, 0.01605, 0.01622", \
-            "0.01915, 0.01924, 0.01956, 0.0199, 0.0201" \
+            "0.009998, 0.01035, 0.01058, 0.01076, 0.01072", \
+            "0.00962, 0.009796, 0.01009, 0.01024, 0.01029", \
+            "0.009657, 0.009817, 0.01012, 0.01037, 0.01045", \
+            "0.01199, 0.01211, 0.01238, 0.01262, 0.01273", \
+            "0.01618, 0.01624, 0.01644, 0.0167, 0.01691" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.01491, 0.0156, 0.01606, 0.01627, 0.01617", \
-            "0.01453, 0.0149, 0.01507, 0.01539, 0.01513", \
-            "0.01461, 0.01478, 0.0151, 0.01543, 0.01566", \
-            "0.0178, 0.01781, 0.018, 0.01825, 0.01846", \
-            "0.02339, 0.0233, 0.02335, 0.02354, 0.02371" \
+            "0.01032, 0.01053, 0.01075, 0.01082, 0.01062", \
+            "0.009997, 0.01013, 0.01035, 0.01056, 0.0112", \
+            "0.01047, 0.01057, 0.0108, 0.011, 0.01116", \
+            "0.01429, 0.01426, 0.01438, 0.01456, 0.01472", \
+            "0.02021, 0.02005, 0.02004, 0.02017, 0.02028" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
           values ( \
-            "0.02039, 0.02146, 0.02187, 0.0221, 0.02225", \
-            "0.02035, 0.02058, 0.02096, 0.02122, 0.0212", \
-            "0.02043, 0.02055, 0.02094, 0.02129, 0.02156", \
-            "0.02362, 0.02365, 0.02386, 0.02415, 0.02438", \
-            "0.02925, 0.02913, 0.02921, 0.02945, 0.02967" \
+            "0.01289, 0.01314, 0.01342, 0.01355, 0.01362", \
+            "0.01245, 0.01262, 0.01292, 0.01307, 0.013", \
+            "0.01284, 0.01295, 0.01321, 0.01346, 0.01354", \
+            "0.01663, 0.0166, 0.01674, 0.01694, 0.01708", \
+            "0.02275, 0.02256, 0.02255, 0.0227, 0.02288" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003647;
-      rise_capacitance_range (0.002769, 0.004501);
-      fall_capacitance : 0.003652;
-      fall_capacitance_range (0.002746, 0.004501);
+      capacitance : 0.003047;
+      rise_capacitance : 0.00308;
+      rise_capacitance_range (0.002757, 0.003398);
+      fall_capacitance : 0.003013;
+      fall_capacitance_range (0.002691, 0.003335);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.00172");
         }
         fall_power (scalar) {
-          values ("0.001675");
+          values ("0.001745");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003651;
-      rise_capacitance : 0.003648;
-      rise_capacitance_range (0.002769, 0.004504);
-      fall_capacitance : 0.003654;
-      fall_capacitance_range (0.002745, 0.004504);
+      capacitance : 0.003019;
+      rise_capacitance : 0.003053;
+      rise_capacitance_range (0.002674, 0.003426);
+      fall_capacitance : 0.002986;
+      fall_capacitance_range (0.002608, 0.003363);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00216");
+          values ("-0.002096");
         }
         fall_power (scalar) {
-          values ("0.002323");
+          values ("0.002112");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01084;
-      rise_capacitance : 0.01086;
-      rise_capacitance_range (0.01027, 0.01174);
-      fall_capacitance : 0.01081;
-      fall_capacitance_range (0.0102, 0.01167);
+      capacitance : 0.006373;
+      rise_capacitance : 0.006341;
+      rise_capacitance_range (0.00505, 0.007624);
+      fall_capacitance : 0.006405;
+      fall_capacitance_range (0.005225, 0.007624);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001936");
+          values ("-0.001027");
         }
         fall_power (scalar) {
-          values ("0.0134");
+          values ("0.008203");
         }
       }
     }

@@ -50,18 +50,18 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 27.216;
-    cell_leakage_power : 367.3;
+    area : 19.9584;
+    cell_leakage_power : 354;
     leakage_power () {
-      value : 441.2;
+      value : 416.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 433.7;
+      value : 430.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 434.7;
+      value : 410.9;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -69,19 +69,19 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 317.8;
+      value : 315.1;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 427.2;
+      value : 424.8;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 291;
+      value : 265;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 283.5;
+      value : 259.5;
       when : "A0&A1&S";
     }
     pin (X) {
@@ -97,44 +97,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1647, 0.1886, 0.2455, 0.3627, 0.6124", \
-            "0.1945, 0.2184, 0.2754, 0.3927, 0.6423", \
-            "0.2863, 0.3102, 0.367, 0.4844, 0.7341", \
-            "0.5134, 0.5462, 0.6183, 0.7407, 0.9895", \
-            "0.686, 0.7242, 0.8131, 0.9483, 1.196" \
+            "0.1565, 0.1801, 0.236, 0.3521, 0.6011", \
+            "0.1848, 0.2086, 0.2646, 0.3811, 0.6306", \
+            "0.2666, 0.2906, 0.3467, 0.4632, 0.7126", \
+            "0.477, 0.5078, 0.5754, 0.6968, 0.9456", \
+            "0.6503, 0.686, 0.7671, 0.8974, 1.147" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05031, 0.06645, 0.1194, 0.2692, 0.6242", \
-            "0.05041, 0.06659, 0.1198, 0.2696, 0.6243", \
-            "0.05416, 0.069, 0.1208, 0.2699, 0.6242", \
-            "0.1018, 0.1167, 0.1594, 0.2874, 0.6289", \
-            "0.1453, 0.1608, 0.2071, 0.3178, 0.6393" \
+            "0.04479, 0.06086, 0.1146, 0.2661, 0.6224", \
+            "0.04491, 0.06102, 0.1148, 0.2665, 0.6224", \
+            "0.04759, 0.06288, 0.1155, 0.2667, 0.6225", \
+            "0.0791, 0.09441, 0.1412, 0.2786, 0.6258", \
+            "0.1129, 0.1287, 0.1751, 0.299, 0.6337" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2248, 0.2579, 0.3187, 0.4276, 0.6354", \
-            "0.2573, 0.2838, 0.3446, 0.4535, 0.6613", \
-            "0.3428, 0.3693, 0.4299, 0.5393, 0.7474", \
-            "0.5892, 0.6212, 0.6928, 0.8085, 1.019", \
-            "0.7738, 0.8103, 0.8957, 1.024, 1.239" \
+            "0.1983, 0.2274, 0.2845, 0.3891, 0.5928", \
+            "0.2281, 0.2535, 0.311, 0.4161, 0.6201", \
+            "0.3011, 0.3264, 0.3838, 0.489, 0.6931", \
+            "0.495, 0.5251, 0.5921, 0.7043, 0.9107", \
+            "0.6491, 0.6831, 0.7607, 0.8827, 1.093" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06586, 0.08233, 0.1274, 0.2372, 0.4912", \
-            "0.0663, 0.08214, 0.1275, 0.2378, 0.4915", \
-            "0.06659, 0.08257, 0.1281, 0.2379, 0.4913", \
-            "0.113, 0.1262, 0.1645, 0.2602, 0.5019", \
-            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
+            "0.05645, 0.07127, 0.1151, 0.2254, 0.4832", \
+            "0.05649, 0.07131, 0.1155, 0.226, 0.4834", \
+            "0.05747, 0.07208, 0.1158, 0.226, 0.4834", \
+            "0.08742, 0.1011, 0.1413, 0.243, 0.4912", \
+            "0.1202, 0.1336, 0.1731, 0.2673, 0.5047" \
           );
         }
       }
@@ -146,44 +146,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1644, 0.1882, 0.2451, 0.3623, 0.612", \
-            "0.1941, 0.218, 0.2749, 0.3922, 0.6417", \
-            "0.2861, 0.31, 0.3668, 0.4841, 0.7338", \
-            "0.5133, 0.5461, 0.6182, 0.7406, 0.9894", \
-            "0.6859, 0.7242, 0.813, 0.9482, 1.196" \
+            "0.1541, 0.1776, 0.2333, 0.3492, 0.5982", \
+            "0.1834, 0.207, 0.2627, 0.3791, 0.6286", \
+            "0.2661, 0.2899, 0.3458, 0.4622, 0.7117", \
+            "0.4771, 0.5078, 0.5753, 0.6967, 0.9456", \
+            "0.6504, 0.6862, 0.7672, 0.8975, 1.147" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05027, 0.06641, 0.1194, 0.2692, 0.6242", \
-            "0.05035, 0.06654, 0.1197, 0.2696, 0.6243", \
-            "0.05414, 0.06905, 0.1208, 0.2698, 0.6242", \
-            "0.1019, 0.1168, 0.1594, 0.2874, 0.6289", \
-            "0.1453, 0.1609, 0.2071, 0.3178, 0.6393" \
+            "0.04443, 0.06041, 0.1142, 0.266, 0.6224", \
+            "0.04455, 0.06055, 0.1145, 0.2663, 0.6224", \
+            "0.04737, 0.06254, 0.1152, 0.2666, 0.6225", \
+            "0.07908, 0.09425, 0.1411, 0.2785, 0.626", \
+            "0.113, 0.1287, 0.175, 0.2989, 0.6338" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2248, 0.2579, 0.3187, 0.4274, 0.6353", \
-            "0.2574, 0.284, 0.3448, 0.4535, 0.6613", \
-            "0.3429, 0.3694, 0.4301, 0.5393, 0.7474", \
-            "0.5893, 0.6213, 0.6929, 0.8087, 1.019", \
-            "0.7739, 0.8104, 0.8958, 1.024, 1.239" \
+            "0.2019, 0.2308, 0.288, 0.3926, 0.5964", \
+            "0.2306, 0.2561, 0.3137, 0.4188, 0.6229", \
+            "0.3028, 0.3282, 0.3857, 0.491, 0.6952", \
+            "0.496, 0.5261, 0.5931, 0.7055, 0.912", \
+            "0.65, 0.6839, 0.7616, 0.8835, 1.094" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06589, 0.08237, 0.1274, 0.2371, 0.4912", \
-            "0.06633, 0.0821, 0.1275, 0.2378, 0.4915", \
-            "0.06661, 0.08258, 0.1281, 0.2379, 0.4913", \
-            "0.113, 0.1263, 0.1645, 0.2602, 0.5019", \
-            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
+            "0.05651, 0.0714, 0.1152, 0.2255, 0.4833", \
+            "0.05659, 0.07141, 0.1155, 0.226, 0.4835", \
+            "0.05752, 0.07212, 0.1158, 0.2262, 0.4835", \
+            "0.08742, 0.1011, 0.1413, 0.2432, 0.4915", \
+            "0.1202, 0.1335, 0.1731, 0.2673, 0.5049" \
           );
         }
       }
@@ -197,44 +197,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1657, 0.1895, 0.2464, 0.3635, 0.6128", \
-            "0.1948, 0.2187, 0.2757, 0.3931, 0.6429", \
-            "0.2777, 0.3017, 0.3587, 0.4762, 0.7259", \
-            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
-            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
+            "0.1342, 0.1578, 0.2135, 0.3297, 0.5789", \
+            "0.1641, 0.1877, 0.2434, 0.3598, 0.6091", \
+            "0.2534, 0.2779, 0.3338, 0.4501, 0.6995", \
+            "0.4541, 0.4879, 0.5616, 0.6834, 0.9311", \
+            "0.6086, 0.6476, 0.7386, 0.8746, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04749, 0.0637, 0.1175, 0.2684, 0.6242", \
-            "0.04764, 0.06373, 0.1179, 0.2689, 0.6243", \
-            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
-            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
-            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
+            "0.04442, 0.0604, 0.1142, 0.2659, 0.6223", \
+            "0.04449, 0.06045, 0.1143, 0.2663, 0.6224", \
+            "0.05155, 0.06559, 0.1162, 0.2665, 0.6225", \
+            "0.0998, 0.1148, 0.1565, 0.2836, 0.627", \
+            "0.1438, 0.1595, 0.205, 0.3135, 0.6367" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2258, 0.2587, 0.3193, 0.4278, 0.634", \
-            "0.2575, 0.2841, 0.3451, 0.4541, 0.6605", \
-            "0.3302, 0.3567, 0.4176, 0.5267, 0.7333", \
-            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
-            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
+            "0.172, 0.1992, 0.2566, 0.3612, 0.5648", \
+            "0.2003, 0.2257, 0.2832, 0.3879, 0.5915", \
+            "0.2859, 0.311, 0.3683, 0.4733, 0.6772", \
+            "0.488, 0.5203, 0.5919, 0.7049, 0.9103", \
+            "0.6361, 0.6729, 0.7589, 0.8858, 1.094" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06366, 0.07904, 0.1239, 0.2339, 0.4899", \
-            "0.06372, 0.07908, 0.1241, 0.2345, 0.49", \
-            "0.06402, 0.07943, 0.1244, 0.2347, 0.49", \
-            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
-            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
+            "0.05643, 0.07123, 0.115, 0.2254, 0.4833", \
+            "0.05647, 0.07126, 0.1152, 0.2258, 0.4834", \
+            "0.05974, 0.07353, 0.1162, 0.2264, 0.4836", \
+            "0.1115, 0.1236, 0.158, 0.2506, 0.4942", \
+            "0.1574, 0.1697, 0.2059, 0.2856, 0.5104" \
           );
         }
       }
@@ -248,44 +248,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
-            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
-            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
-            "0.4541, 0.4782, 0.5355, 0.6533, 0.9032", \
-            "0.5512, 0.5757, 0.6334, 0.7513, 1.001" \
+            "0.1566, 0.1999, 0.2557, 0.3717, 0.621", \
+            "0.2097, 0.2335, 0.2894, 0.4052, 0.6551", \
+            "0.2693, 0.2931, 0.3491, 0.4659, 0.7156", \
+            "0.3747, 0.3987, 0.4548, 0.5715, 0.8208", \
+            "0.4516, 0.4761, 0.5329, 0.6498, 0.8995" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
-            "0.04773, 0.0639, 0.1179, 0.2689, 0.6242", \
-            "0.04796, 0.06409, 0.118, 0.2689, 0.6242", \
-            "0.04868, 0.06473, 0.1185, 0.2688, 0.624", \
-            "0.05061, 0.06647, 0.1197, 0.2694, 0.6242" \
+            "0.04479, 0.06089, 0.1146, 0.2661, 0.6224", \
+            "0.04489, 0.06101, 0.1146, 0.2665, 0.6226", \
+            "0.04462, 0.0609, 0.1149, 0.2665, 0.6224", \
+            "0.04567, 0.06174, 0.1151, 0.266, 0.622", \
+            "0.04879, 0.06448, 0.117, 0.2669, 0.6225" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
-            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
-            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
-            "0.507, 0.5335, 0.5944, 0.7034, 0.9094", \
-            "0.6109, 0.6375, 0.6985, 0.8077, 1.014" \
+            "0.2201, 0.2455, 0.3029, 0.4073, 0.6107", \
+            "0.253, 0.2785, 0.336, 0.4401, 0.6448", \
+            "0.31, 0.3355, 0.3931, 0.4984, 0.7025", \
+            "0.4261, 0.4515, 0.5089, 0.6139, 0.8174", \
+            "0.5228, 0.5483, 0.6061, 0.7115, 0.9155" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06369, 0.07908, 0.1239, 0.234, 0.4897", \
-            "0.06379, 0.07918, 0.1242, 0.2346, 0.4898", \
-            "0.06381, 0.07918, 0.1242, 0.2342, 0.4901", \
-            "0.06386, 0.07921, 0.1242, 0.2342, 0.4892", \
-            "0.06456, 0.07991, 0.1248, 0.2349, 0.4896" \
+            "0.05651, 0.07141, 0.1152, 0.2255, 0.4834", \
+            "0.05657, 0.07145, 0.1156, 0.2261, 0.4834", \
+            "0.05639, 0.0713, 0.1155, 0.2261, 0.4835", \
+            "0.05639, 0.07132, 0.1152, 0.2251, 0.4821", \
+            "0.05792, 0.07279, 0.1165, 0.2265, 0.4834" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
-            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
-            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
-            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
-            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
+            "0.1566, 0.1999, 0.2557, 0.3717, 0.621", \
+            "0.2097, 0.2335, 0.2894, 0.4052, 0.6551", \
+            "0.2693, 0.2931, 0.3491, 0.4659, 0.7156", \
+            "0.4541, 0.4879, 0.5616, 0.6834, 0.9311", \
+            "0.6086, 0.6476, 0.7386, 0.8746, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
-            "0.04773, 0.0639, 0.1179, 0.2689, 0.6243", \
-            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
-            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
-            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
+            "0.04479, 0.06089, 0.1146, 0.2661, 0.6224", \
+            "0.04489, 0.06101, 0.1146, 0.2665, 0.6226", \
+            "0.05155, 0.06559, 0.1162, 0.2665, 0.6225", \
+            "0.0998, 0.1148, 0.1565, 0.2836, 0.627", \
+            "0.1438, 0.1595, 0.205, 0.3135, 0.6367" \
           );
         }
         cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
-            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
-            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
-            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
-            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
+            "0.2201, 0.2455, 0.3029, 0.4073, 0.6107", \
+            "0.253, 0.2785, 0.336, 0.4401, 0.6448", \
+            "0.31, 0.3355, 0.3931, 0.4984, 0.7025", \
+            "0.488, 0.5203, 0.5919, 0.7049, 0.9103", \
+            "0.6361, 0.6729, 0.7589, 0.8858, 1.094" \
           );
         }
         fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06369, 0.07908, 0.1239, 0.234, 0.4899", \
-            "0.06379, 0.07918, 0.1242, 0.2346, 0.49", \
-            "0.06402, 0.07943, 0.1244, 0.2347, 0.4901", \
-            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
-            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
+            "0.05651, 0.07141, 0.1152, 0.2255, 0.4834", \
+            "0.05657, 0.07145, 0.1156, 0.2261, 0.4834", \
+            "0.05974, 0.07353, 0.1162, 0.2264, 0.4836", \
+            "0.1115, 0.1236, 0.158, 0.2506, 0.4942", \
+            "0.1574, 0.1697, 0.2059, 0.2856, 0.5104" \
           );
         }
       }
@@ -344,22 +344,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01842, 0.02094, 0.02162, 0.02257, 0.02307", \
-            "0.02081, 0.02066, 0.02134, 0.02221, 0.02266", \
-            "0.02107, 0.02064, 0.02089, 0.02162, 0.02222", \
-            "0.02688, 0.02436, 0.02292, 0.02279, 0.02316", \
-            "0.0349, 0.03065, 0.02718, 0.02605, 0.02595" \
+            "0.01834, 0.01999, 0.0206, 0.02142, 0.02187", \
+            "0.02005, 0.01989, 0.02047, 0.02138, 0.0216", \
+            "0.02031, 0.01991, 0.02022, 0.0209, 0.02141", \
+            "0.02443, 0.02244, 0.02155, 0.02164, 0.02208", \
+            "0.03093, 0.02731, 0.02493, 0.02429, 0.02439" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0152, 0.0296, 0.02979, 0.03069, 0.03095", \
-            "0.02992, 0.02907, 0.02946, 0.03033, 0.0309", \
-            "0.03022, 0.0291, 0.02912, 0.02988, 0.03043", \
-            "0.03689, 0.03367, 0.03145, 0.03123, 0.03165", \
-            "0.04534, 0.04062, 0.03592, 0.03454, 0.03447" \
+            "0.01651, 0.02471, 0.02502, 0.02585, 0.02594", \
+            "0.02524, 0.02446, 0.02493, 0.02577, 0.02607", \
+            "0.02555, 0.02455, 0.02474, 0.02551, 0.02599", \
+            "0.03003, 0.02745, 0.02615, 0.02632, 0.02682", \
+            "0.03661, 0.03265, 0.02959, 0.02898, 0.0292" \
           );
         }
       }
@@ -369,22 +369,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01828, 0.02062, 0.02131, 0.02225, 0.02275", \
-            "0.02049, 0.02035, 0.02102, 0.0219, 0.02234", \
-            "0.02075, 0.02032, 0.02057, 0.0213, 0.02189", \
-            "0.02656, 0.02404, 0.0226, 0.02246, 0.02282", \
-            "0.03458, 0.03033, 0.02685, 0.02572, 0.02561" \
+            "0.01687, 0.01816, 0.0188, 0.01961, 0.02005", \
+            "0.01817, 0.01804, 0.01863, 0.01957, 0.01973", \
+            "0.01841, 0.01803, 0.01835, 0.01903, 0.01954", \
+            "0.02254, 0.02055, 0.01966, 0.01975, 0.02019", \
+            "0.02904, 0.02542, 0.02304, 0.0224, 0.0225" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01527, 0.02992, 0.03015, 0.031, 0.03136", \
-            "0.03024, 0.02944, 0.0298, 0.03067, 0.03119", \
-            "0.03054, 0.02943, 0.02944, 0.03022, 0.03078", \
-            "0.03723, 0.03401, 0.0318, 0.03157, 0.03199", \
-            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482" \
+            "0.0175, 0.02659, 0.02686, 0.0277, 0.02809", \
+            "0.02704, 0.02629, 0.02676, 0.02759, 0.02791", \
+            "0.02734, 0.02635, 0.02653, 0.02729, 0.02782", \
+            "0.03179, 0.02923, 0.02793, 0.02811, 0.02862", \
+            "0.03837, 0.03441, 0.03136, 0.03076, 0.03099" \
           );
         }
       }
@@ -395,22 +395,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01891, 0.0213, 0.02197, 0.02293, 0.02315", \
-            "0.02057, 0.02044, 0.02106, 0.02216, 0.02238", \
-            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216", \
-            "0.02712, 0.02528, 0.02442, 0.02456, 0.02504", \
-            "0.03757, 0.03412, 0.03176, 0.03112, 0.03125" \
+            "0.01687, 0.01764, 0.0184, 0.01919, 0.01957", \
+            "0.01727, 0.01712, 0.01785, 0.01866, 0.01895", \
+            "0.01837, 0.01775, 0.01787, 0.01857, 0.01903", \
+            "0.02761, 0.02462, 0.0229, 0.02265, 0.02297", \
+            "0.03998, 0.03525, 0.03132, 0.03009, 0.02992" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02799, 0.04235, 0.04262, 0.04352, 0.04492", \
-            "0.04236, 0.04151, 0.04182, 0.04279, 0.04336", \
-            "0.04281, 0.04171, 0.04182, 0.04268, 0.0434", \
-            "0.04964, 0.04702, 0.04566, 0.04582, 0.04639", \
-            "0.06025, 0.05634, 0.05313, 0.05244, 0.05268" \
+            "0.02373, 0.02891, 0.02911, 0.03009, 0.02953", \
+            "0.02915, 0.02837, 0.02898, 0.02981, 0.03", \
+            "0.0303, 0.02913, 0.02911, 0.02986, 0.03029", \
+            "0.04053, 0.0369, 0.03443, 0.03415, 0.03448", \
+            "0.05333, 0.04823, 0.04309, 0.04162, 0.0415" \
           );
         }
       }
@@ -421,22 +421,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03662, 0.03773, 0.0379, 0.03888, 0.04276", \
-            "0.0364, 0.03661, 0.03746, 0.03847, 0.03933", \
-            "0.0371, 0.03697, 0.03761, 0.03848, 0.03938", \
-            "0.03958, 0.03935, 0.03988, 0.04076, 0.04137", \
-            "0.04371, 0.04338, 0.04374, 0.04453, 0.04518" \
+            "0.02118, 0.02975, 0.03017, 0.03092, 0.03083", \
+            "0.02964, 0.02955, 0.03012, 0.03084, 0.03198", \
+            "0.03029, 0.03012, 0.03073, 0.03151, 0.03182", \
+            "0.03304, 0.03282, 0.0333, 0.03408, 0.03457", \
+            "0.03724, 0.03681, 0.03713, 0.03785, 0.03842" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02758, 0.02767, 0.0279, 0.02886, 0.02923", \
-            "0.0275, 0.02677, 0.0271, 0.02799, 0.0286", \
-            "0.02785, 0.02684, 0.02715, 0.0281, 0.0287", \
-            "0.03014, 0.02908, 0.02931, 0.0302, 0.03076", \
-            "0.03412, 0.03301, 0.03312, 0.03395, 0.03457" \
+            "0.01303, 0.02293, 0.02327, 0.02405, 0.02446", \
+            "0.02335, 0.0226, 0.02303, 0.0238, 0.02422", \
+            "0.02364, 0.02281, 0.02327, 0.02411, 0.02449", \
+            "0.02603, 0.02516, 0.02553, 0.02635, 0.02686", \
+            "0.03018, 0.02918, 0.02937, 0.03015, 0.03073" \
           );
         }
       }
@@ -446,22 +446,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02776, 0.02951, 0.02994, 0.0309, 0.03296", \
-            "0.02848, 0.02852, 0.02926, 0.03032, 0.03086", \
-            "0.02895, 0.02872, 0.02922, 0.03007, 0.03077", \
-            "0.03335, 0.03231, 0.03215, 0.03266, 0.0332", \
-            "0.04064, 0.03875, 0.03775, 0.03783, 0.03821" \
+            "0.01903, 0.0237, 0.02428, 0.02506, 0.0252", \
+            "0.02346, 0.02333, 0.02399, 0.02475, 0.02546", \
+            "0.02433, 0.02393, 0.0243, 0.02504, 0.02542", \
+            "0.03032, 0.02872, 0.0281, 0.02837, 0.02877", \
+            "0.03861, 0.03603, 0.03422, 0.03397, 0.03417" \
           );
         }
         fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02778, 0.03501, 0.03526, 0.03619, 0.03707", \
-            "0.03493, 0.03414, 0.03446, 0.03539, 0.03598", \
-            "0.03533, 0.03427, 0.03449, 0.03539, 0.03605", \
-            "0.03989, 0.03805, 0.03748, 0.03801, 0.03858", \
-            "0.04719, 0.04467, 0.04312, 0.0432, 0.04362" \
+            "0.01838, 0.02592, 0.02619, 0.02707, 0.02699", \
+            "0.02625, 0.02548, 0.02601, 0.0268, 0.02711", \
+            "0.02697, 0.02597, 0.02619, 0.02699, 0.02739", \
+            "0.03328, 0.03103, 0.02998, 0.03025, 0.03067", \
+            "0.04175, 0.0387, 0.03623, 0.03588, 0.03611" \
           );
         }
       }
@@ -469,51 +469,51 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00365;
-      rise_capacitance : 0.003647;
-      rise_capacitance_range (0.00277, 0.004501);
-      fall_capacitance : 0.003653;
-      fall_capacitance_range (0.002746, 0.004501);
+      capacitance : 0.003046;
+      rise_capacitance : 0.00308;
+      rise_capacitance_range (0.002757, 0.003397);
+      fall_capacitance : 0.003012;
+      fall_capacitance_range (0.002691, 0.003332);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00151");
+          values ("-0.001721");
         }
         fall_power (scalar) {
-          values ("0.001677");
+          values ("0.001745");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003651;
-      rise_capacitance : 0.003649;
-      rise_capacitance_range (0.00277, 0.004504);
-      fall_capacitance : 0.003654;
-      fall_capacitance_range (0.002746, 0.004504);
+      capacitance : 0.003018;
+      rise_capacitance : 0.003052;
+      rise_capacitance_range (0.002674, 0.003425);
+      fall_capacitance : 0.002985;
+      fall_capacitance_range (0.002608, 0.00336);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002162");
+          values ("-0.002096");
         }
         fall_power (scalar) {
-          values ("0.002324");
+          values ("0.002112");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01084;
-      rise_capacitance : 0.01086;
-      rise_capacitance_range (0.01027, 0.01174);
-      fall_capacitance : 0.01081;
-      fall_capacitance_range (0.0102, 0.01167);
+      capacitance : 0.006374;
+      rise_capacitance : 0.006342;
+      rise_capacitance_range (0.005051, 0.007624);
+      fall_capacitance : 0.006405;
+      fall_capacitance_range (0.005226, 0.007624);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001928");
+          values ("-0.001018");
         }
         fall_power (scalar) {
-          values ("0.01341");
+          values ("0.008215");
         }
       }
     }

@@ -19,17 +19,17 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.65 / 3.53 |
-| A1 | input | 3.65 / 3.53 |
-| S | input | 10.84 / 10.53 |
+| A0 | input | 3.05 / 2.90 |
+| A1 | input | 3.02 / 2.87 |
+| S | input | 6.37 / 6.14 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 5.76 x 3.78 um = 21.77 um2 (12 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (7 gate fingers, total W 4.68 um), 6 sg13_lv_pmos (7 gate fingers, total W 6.74 um).
-- Drawn by `flintmux.layout.generators.mux.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (7 gate fingers, total W 4.48 um), 6 sg13_lv_pmos (7 gate fingers, total W 6.74 um).
+- Drawn by `flintmux.layout.generators.mux2ti.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_mux2ti_2](../../build/datasheets/flintmux_mux2ti_2.png)
@@ -40,13 +40,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 157.6 / 203.2 | 52.1 / 60.7 | 246.5 / 311.3 |
-| A1 -> X | combinational | 157.3 / 203.2 | 52.0 / 60.8 | 246.0 / 311.3 |
-| S -> X | combinational | 213.8 / 248.3 | 49.5 / 57.1 | 334.7 / 383.5 |
+| A0 -> X | combinational | 145.4 / 172.6 | 45.5 / 49.2 | 225.1 / 261.2 |
+| A1 -> X | combinational | 143.2 / 175.6 | 45.1 / 49.3 | 221.7 / 266.2 |
+| S -> X | combinational | 168.9 / 195.5 | 45.5 / 49.3 | 260.2 / 298.0 |
 
 ## Power
 
-- Leakage (mean over input states): 247.2 pW typ, 1308.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 233.8 pW typ, 1322.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -54,5 +54,15 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_2 | 21.77 | A0 -> X | 157.6 / 203.2 | 3.65 |
+| flintmux_mux2ti_2 | 16.33 | A0 -> X | 145.4 / 172.6 | 3.05 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
+
+## At the natural load (100 ps slew, 20 fF = 10 fF x drive 2; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2ti_2 | 16.33 | 192.3 | 3141 | 0.94 |
+| sg13g2_mux2_1 | 18.14 | 183.5 | 3330 | 1.00 |
+| sg13g2_mux2_2 | 19.96 | 175.0 | 3492 | 1.05 |

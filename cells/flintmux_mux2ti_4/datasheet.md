@@ -19,17 +19,17 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.65 / 3.53 |
-| A1 | input | 3.65 / 3.53 |
-| S | input | 10.84 / 10.53 |
+| A0 | input | 3.05 / 2.90 |
+| A1 | input | 3.02 / 2.87 |
+| S | input | 6.37 / 6.14 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Physical
 
-- Size 7.20 x 3.78 um = 27.22 um2 (15 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (9 gate fingers, total W 6.16 um), 6 sg13_lv_pmos (9 gate fingers, total W 8.98 um).
-- Drawn by `flintmux.layout.generators.mux.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 5.28 x 3.78 um = 19.96 um2 (11 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (9 gate fingers, total W 5.96 um), 6 sg13_lv_pmos (9 gate fingers, total W 8.98 um).
+- Drawn by `flintmux.layout.generators.mux2ti.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_mux2ti_4](../../build/datasheets/flintmux_mux2ti_4.png)
@@ -40,13 +40,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 185.7 / 249.3 | 56.4 / 72.1 | 292.3 / 383.3 |
-| A1 -> X | combinational | 185.3 / 249.4 | 56.4 / 72.1 | 291.7 / 383.4 |
-| S -> X | combinational | 240.6 / 295.7 | 53.7 / 69.5 | 370.4 / 454.5 |
+| A0 -> X | combinational | 176.8 / 220.7 | 50.9 / 62.0 | 276.4 / 335.1 |
+| A1 -> X | combinational | 174.7 / 223.8 | 50.5 / 62.1 | 273.3 / 340.1 |
+| S -> X | combinational | 191.3 / 242.9 | 50.9 / 62.1 | 305.6 / 369.2 |
 
 ## Power
 
-- Leakage (mean over input states): 367.3 pW typ, 1916.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 354.0 pW typ, 1931.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -54,5 +54,15 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 27.22 | A0 -> X | 185.7 / 249.3 | 3.65 |
+| flintmux_mux2ti_4 | 19.96 | A0 -> X | 176.8 / 220.7 | 3.05 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
+
+## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2ti_4 | 19.96 | 251.1 | 5012 | 1.19 |
+| sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
+| sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |
