@@ -315,8 +315,17 @@ def _natural_section(spec: CellSpec, lib: L.Group, kit: L.Group, area: float, ar
     fam = re.sub(r"_\d+$", "", spec.kit_peer[0])
     pmap = KIT_PINS.get(re.sub(r"^sg13g2_", "", fam), {})
 
+    def own_cap(lb, cell, oo, kind):
+        """The driving pin's own capacitance, which OpenSTA adds to the net (the kit's
+        einvn/ebufn Z pins carry one; bench/peer_table.driver_cap, tests/test_sta_reading.py)."""
+        p = L.cell(lb, cell).sub("pin", oo)
+        at = p[0].attrs if p else {}
+        return float(at.get("rise_capacitance" if kind == "cell_rise" else "fall_capacitance",
+                            at.get("capacitance", 0.0)))
+
     def mean(lb, cell, oo, rr):
-        v = [L.delay(lb, cell, oo, rr, k, NAT_SLEW_NS, load, tt) for k in ("cell_rise", "cell_fall")]
+        v = [L.delay(lb, cell, oo, rr, k, NAT_SLEW_NS, load + own_cap(lb, cell, oo, k), tt)
+             for k in ("cell_rise", "cell_fall")]
         return None if None in v else 500 * (v[0] + v[1])
     rows = [(spec.name, area, mean(lib, spec.name, o, r))]
     for kc in kit.sub("cell"):
@@ -326,7 +335,8 @@ def _natural_section(spec: CellSpec, lib: L.Group, kit: L.Group, area: float, ar
     best = min(kits) if kits else None
     out = [f"## At the natural load ({NAT_SLEW_NS * 1000:.0f} ps slew, {load * 1000:.0f} fF = "
            f"{NAT_UNIT_PF * 1000:.0f} fF x drive {drive}; typ, Liberty)", "",
-           f"Delay = mean of {r} -> {o} rise and fall. Ratio = area x delay / the best kit cell of the family.", "",
+           f"Delay = mean of {r} -> {o} rise and fall, each table read at the load plus the driving pin's "
+           "own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.", "",
            "| cell | area um2 | delay ps | area x delay | ratio |", "|---|---|---|---|---|"]
     for n, a, d in rows:
         ratio = f"{a * d / best:.2f}" if best and d is not None else "-"

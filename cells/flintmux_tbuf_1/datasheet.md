@@ -54,11 +54,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | 141.6 | 2313 | 1.15 |
-| sg13g2_ebufn_2 | 18.14 | 111.0 | 2014 | 1.00 |
-| sg13g2_ebufn_4 | 27.22 | 119.6 | 3254 | 1.62 |
-| sg13g2_ebufn_8 | 45.36 | 111.1 | 5039 | 2.50 |
+| flintmux_tbuf_1 | 16.33 | 141.6 | 2313 | 1.01 |
+| sg13g2_ebufn_2 | 18.14 | 126.3 | 2291 | 1.00 |
+| sg13g2_ebufn_4 | 27.22 | 135.2 | 3679 | 1.61 |
+| sg13g2_ebufn_8 | 45.36 | 126.6 | 5741 | 2.51 |

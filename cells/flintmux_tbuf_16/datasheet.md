@@ -54,11 +54,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 38.10 | 177.5 | 6762 | 0.78 |
-| sg13g2_ebufn_2 | 18.14 | 489.5 | 8882 | 1.02 |
-| sg13g2_ebufn_4 | 27.22 | 319.4 | 8693 | 1.00 |
-| sg13g2_ebufn_8 | 45.36 | 215.0 | 9752 | 1.12 |
+| flintmux_tbuf_16 | 38.10 | 177.5 | 6762 | 0.75 |
+| sg13g2_ebufn_2 | 18.14 | 503.6 | 9137 | 1.01 |
+| sg13g2_ebufn_4 | 27.22 | 333.4 | 9073 | 1.00 |
+| sg13g2_ebufn_8 | 45.36 | 230.5 | 10455 | 1.15 |

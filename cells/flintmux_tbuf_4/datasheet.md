@@ -54,11 +54,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 23.59 | 173.1 | 4083 | 1.18 |
-| sg13g2_ebufn_2 | 18.14 | 190.8 | 3461 | 1.00 |
-| sg13g2_ebufn_4 | 27.22 | 160.9 | 4380 | 1.27 |
-| sg13g2_ebufn_8 | 45.36 | 131.9 | 5982 | 1.73 |
+| flintmux_tbuf_4 | 23.59 | 173.1 | 4083 | 1.09 |
+| sg13g2_ebufn_2 | 18.14 | 206.1 | 3739 | 1.00 |
+| sg13g2_ebufn_4 | 27.22 | 176.5 | 4805 | 1.29 |
+| sg13g2_ebufn_8 | 45.36 | 147.4 | 6684 | 1.79 |

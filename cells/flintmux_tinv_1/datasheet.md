@@ -54,11 +54,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 10.89 | 122.5 | 1333 | 1.52 |
-| sg13g2_einvn_2 | 16.33 | 53.7 | 877 | 1.00 |
-| sg13g2_einvn_4 | 23.59 | 37.1 | 874 | 1.00 |
-| sg13g2_einvn_8 | 39.92 | 28.7 | 1144 | 1.31 |
+| flintmux_tinv_1 | 10.89 | 122.5 | 1333 | 1.14 |
+| sg13g2_einvn_2 | 16.33 | 71.5 | 1168 | 1.00 |
+| sg13g2_einvn_4 | 23.59 | 54.8 | 1293 | 1.11 |
+| sg13g2_einvn_8 | 39.92 | 46.5 | 1854 | 1.59 |

@@ -54,11 +54,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 56.25 | 131.8 | 7412 | 1.27 |
-| sg13g2_einvn_2 | 16.33 | 452.0 | 7381 | 1.27 |
-| sg13g2_einvn_4 | 23.59 | 253.3 | 5976 | 1.03 |
-| sg13g2_einvn_8 | 39.92 | 145.7 | 5816 | 1.00 |
+| flintmux_tinv_16 | 56.25 | 131.8 | 7412 | 1.17 |
+| sg13g2_einvn_2 | 16.33 | 466.3 | 7614 | 1.21 |
+| sg13g2_einvn_4 | 23.59 | 267.5 | 6310 | 1.00 |
+| sg13g2_einvn_8 | 39.92 | 163.5 | 6526 | 1.03 |

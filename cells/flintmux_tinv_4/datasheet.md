@@ -54,11 +54,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_4 | 19.96 | 114.6 | 2287 | 1.16 |
-| sg13g2_einvn_2 | 16.33 | 145.5 | 2377 | 1.21 |
-| sg13g2_einvn_4 | 23.59 | 83.5 | 1970 | 1.00 |
-| sg13g2_einvn_8 | 39.92 | 52.1 | 2078 | 1.06 |
+| flintmux_tinv_4 | 19.96 | 114.6 | 2287 | 0.96 |
+| sg13g2_einvn_2 | 16.33 | 163.4 | 2668 | 1.12 |
+| sg13g2_einvn_4 | 23.59 | 101.2 | 2388 | 1.00 |
+| sg13g2_einvn_8 | 39.92 | 69.9 | 2789 | 1.17 |
