@@ -171,7 +171,9 @@ def run_ngspice(deck: str, workdir: Path, name: str) -> str:
     if not exe:
         raise FlowError("ngspice not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(need(NGSPICE_DIR / ".spiceinit", "kit .spiceinit"), workdir / ".spiceinit")
+    # the kit's .spiceinit plus one OpenMP thread (FLOW_NOTES: the default 2 busy-wait)
+    (workdir / ".spiceinit").write_text(need(NGSPICE_DIR / ".spiceinit", "kit .spiceinit").read_text()
+                                        + "\nset num_threads=1\n")
     (workdir / f"{name}.cir").write_text(deck)
     env = dict(os.environ, PDK=PDK_NAME, PDK_ROOT=str(KIT.parent))
     r = subprocess.run([exe, "-b", f"{name}.cir"], capture_output=True, text=True, cwd=workdir, env=env)

@@ -45,6 +45,7 @@ from __future__ import annotations
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import shutil
@@ -68,6 +69,13 @@ DISABLE_FRAC = 0.10      # disable: output current down to 10 % of its static va
 SETTLE_FRAC = 0.02       # an output counts as settled within 2 % VDD of its rail
 T0 = 50.37e-12           # first edge; fractional ps keeps breakpoints off round times
 MAX_RETRY = 6
+# A static input is a PULSE whose levels are equal; its edges (every 10 ns) still set
+# breakpoints, and every breakpoint restarts the step control at a tiny step. The long
+# leakage transient puts them past its end (STATIC_FAR): with them, 10 us took 24600 steps
+# of 0.4 ns. The timing transients keep them: their energy tables were seen to depend on
+# the step pattern (up to 0.03 pJ at the fastest slew and largest load of flintmux_tinv_16
+# without them, against 0.008 pJ with them, both from a 4x finer run).
+STATIC_FAR = 1.0
 SIM_OPTIONS = ""
 # transient step limit: at most 1/TMAX_DIV of the faster of input ramp and output edge,
 # between TMAX_MIN and TMAX_CAP. Measured on flintmux_tbuf_16 (typ) against a run with
@@ -378,8 +386,10 @@ class Characterizer:
         return "\n".join(lines) + "\n"
 
     # -- helpers -------------------------------------------------------------
-    def _static(self, name: str, v: int) -> str:
+    def _static(self, name: str, v: int, far: bool = False) -> str:
         lv = v * self.vdd
+        if far:
+            return f"alter @v{name.lower()}[pulse] = [ {lv:g} {lv:g} {STATIC_FAR:g} 1e-10 1e-10 1e-9 2 ]"
         return f"alter @v{name.lower()}[pulse] = [ {lv:g} {lv:g} 1e-9 1e-10 1e-10 1e-9 1e-8 ]"
 
     def _setup(self, vec: dict, load: float, pull: dict) -> list[str]:
@@ -619,9 +629,16 @@ class Characterizer:
 
 # --------------------------------------------------------------- sequential ---
 LEAK_SETTLE = 10e-6      # s, leakage read this long after the last clock edge
-LEAK_TMAX = 200e-9       # s, step limit while the leakage settles (no edges there)
+# s, step limit while the leakage settles (no edges there). The leakage transient integrates
+# with Gear (BDF2): trapezoidal integration rings on capacitor currents once the steps grow
+# past the circuit's time constants, and the supply current it reads is then off by orders of
+# magnitude; with the old 10 ns static-input breakpoints the steps never grew (0.4 ns, 27 s a
+# state). Gear at 20 ns steps: every state of flintmux_sermux_1 (typ) within 0.02 % of the
+# trapezoidal 0.4 ns run, 0.25 s a state.
+LEAK_TMAX = 20e-9
 PUSHOUT = 0.10           # setup/hold: clock-to-output may push out by at most 10 %
-BISECT_RES = 2e-12       # s, bisection resolution of setup/hold
+BISECT_RES = 2e-12       # s, resolution of the setup/hold search
+SLOPE0 = -2e10           # 1/s, first guess of d ln(pushout) / d offset (sermux_1 typ: -2e10)
 # s, step limit of the setup/hold transients (edges are breakpoints). Measured on
 # flintmux_sermux_1 (typ, all 72 points, with the windows sized per offset): at most
 # 7.3 ps (2.3 % of that point's 315 ps, at slow data edges) from a 5 ps run, 2.6x
@@ -676,9 +693,9 @@ class SeqCharacterizer:
         self.data = {e: q.get(e) for e in ("rise", "fall") if q.get(e)}
 
     # -- one transient ---------------------------------------------------------
-    def _sources(self, levels: dict, pulses: dict) -> list[str]:
+    def _sources(self, levels: dict, pulses: dict, far: bool = False) -> list[str]:
         """Static levels for every input, then PULSE overrides {pin: (v1, v2, td, tr, pw[, per])}."""
-        cmds = [self.ch._static(p, levels.get(p, 0)) for p in self.spec.inputs]
+        cmds = [self.ch._static(p, levels.get(p, 0), far) for p in self.spec.inputs]
         for p, (v1, v2, td, tr, pw, *per) in pulses.items():
             cmds.append(f"alter @v{p.lower()}[pulse] = [ {v1:g} {v2:g} {td:.6g} {tr:.6g} {tr:.6g} "
                         f"{pw:.6g} {per[0] if per else 1:.6g} ]")
@@ -780,52 +797,107 @@ class SeqCharacterizer:
         ok_end = "s1" in r and abs(r["s1"] - cap * vdd) <= SETTLE_FRAC * vdd
         return r.get("d1"), ok_end
 
-    def constraint(self, ng, kind, edge, dd, dslew, cslew, guess=None) -> float:
-        """Smallest passing offset x (s) (see the class docstring)."""
-        rd, rc = dslew * 1e-9 / 0.6, cslew * 1e-9 / 0.6
-        far = 600e-12 + rd + rc
-        d_ref, end_ok = self._try(ng, kind, edge, dd, far, dslew, cslew)
+    def reference(self, ng, kind, edge, dd, cslew) -> float:
+        """Clock-to-output delay (s) with the data edge far from the clock edge: the same for
+        every data slew, so measured once per clock slew, at the offset of the slowest data
+        edge (600 ps clear of both ramps)."""
+        rc = cslew * 1e-9 / 0.6
+        far = 600e-12 + max(CONSTRAINT_SLEWS) * 1e-9 / 0.6 + rc
+        d_ref, end_ok = self._try(ng, kind, edge, dd, far, CONSTRAINT_SLEWS[0], cslew)
         if d_ref is None or not end_ok:
             raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) does not capture "
                             f"with {far * 1e9:.3f} ns margin (see {self.ch.workdir / 'ngspice.log'})")
+        return d_ref
 
-        def passes(x):
+    def constraint(self, ng, kind, edge, dd, dslew, cslew, d_ref, guess=None, slope_key=None) -> float:
+        """Smallest passing offset x (s), to BISECT_RES (see the class docstring).
+
+        The search reads the delay of every trial, not only pass/fail: near the limit the
+        log of the pushout, ln(d / d_ref - 1), is close to linear in x (flintmux_sermux_1,
+        typ: slope -0.018 .. -0.025 /ps over 120 ps), so the offset where it reaches
+        ln(PUSHOUT) is predicted from the two captured trials nearest to it (one trial: the
+        slope last found at the same clock slew, `slope_key`), and the bracket is closed by trials RES/2 either side
+        of the prediction. A prediction outside the bracket falls back to bisection."""
+        rd, rc = dslew * 1e-9 / 0.6, cslew * 1e-9 / 0.6
+        far = 600e-12 + rd + rc
+        target = math.log(PUSHOUT)
+        lo = hi = None                   # largest failing, smallest passing offset
+        pts: list[tuple[float, float]] = []   # (x, ln pushout) of captured trials
+        res = BISECT_RES
+
+        def trial(x):
+            nonlocal lo, hi
             d, ok = self._try(ng, kind, edge, dd, x, dslew, cslew, d_ref)
-            return d is not None and ok and d <= (1 + PUSHOUT) * d_ref
+            if d is not None and ok:
+                p = d / d_ref - 1
+                if p > 1e-3:
+                    pts.append((x, math.log(p)))
+            if d is not None and ok and d <= (1 + PUSHOUT) * d_ref:
+                hi = x if hi is None else min(hi, x)
+            else:
+                lo = x if lo is None else max(lo, x)
 
-        if guess is not None:
-            lo, hi, step = guess - 2 * BISECT_RES, guess + 2 * BISECT_RES, 4 * BISECT_RES
-        else:
-            lo, hi, step = -far, far, far
-        while not passes(hi):
-            lo, hi, step = hi, hi + step, 2 * step
-            if hi > far:
-                raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
-                                f"{dslew}/{cslew} ns: no passing offset up to {far * 1e9:.3f} ns")
-        while passes(lo):
-            hi, lo, step = lo, lo - step, 2 * step
-            if lo < -far:
+        def predict():
+            if len(pts) >= 2:
+                near = sorted(pts, key=lambda q: abs(q[1] - target))[:2]
+                (x1, y1), (x2, y2) = near
+                if x1 != x2 and (y2 - y1) / (x2 - x1) < 0:
+                    self._slopes[slope_key] = (y2 - y1) / (x2 - x1)
+                    return x1 + (target - y1) / self._slopes[slope_key]
+            if pts:
+                x1, y1 = min(pts, key=lambda q: abs(q[1] - target))
+                return x1 + (target - y1) / self._slopes.get(slope_key, SLOPE0)
+            return None
+
+        x = guess if guess is not None else 0.0
+        step = 4 * res
+        for _ in range(40):
+            trial(x)
+            if lo is not None and hi is not None and hi - lo <= res:
+                return hi
+            if hi is not None and hi < -far:
                 raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
                                 f"{dslew}/{cslew} ns: passes even {far * 1e9:.3f} ns on the wrong side")
-        while hi - lo > BISECT_RES:
-            mid = 0.5 * (lo + hi)
-            if passes(mid):
-                hi = mid
+            if lo is not None and lo > far:
+                raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
+                                f"{dslew}/{cslew} ns: no passing offset up to {far * 1e9:.3f} ns")
+            xp = predict()
+            if hi is None:                       # no pass yet: just past the prediction, else step up
+                if xp is not None and xp > lo:
+                    x = max(xp + res / 2, lo + res)
+                else:
+                    x, step = lo + step, 2 * step
+            elif lo is None:                     # no fail yet: just short of the prediction, else step down
+                if xp is not None and xp < hi:
+                    x = min(xp - res / 2, hi - res)
+                else:
+                    x, step = hi - step, 2 * step
             else:
-                lo = mid
-        return hi
+                if xp is None or not (lo < xp < hi) or hi - lo <= 2 * res:
+                    x = 0.5 * (lo + hi)
+                elif hi - xp > xp - lo:          # expect a pass just above the prediction
+                    x = xp + res / 2
+                else:                            # expect a fail just below it
+                    x = xp - res / 2
+        raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
+                        f"{dslew}/{cslew} ns: the search did not converge (40 trials)")
 
     def sweep_constraints(self, ng) -> dict:
         """{'setup_rising': {'rise_constraint': 3x3 s, 'fall_constraint': ...}, ...} keyed by timing_type."""
-        out = {}
+        out, first = {}, {}
         for edge in sorted(self.data):
             for kind in ("setup", "hold"):
                 tt = f"{kind}_{'rising' if edge == 'rise' else 'falling'}"
                 for dd in ("rise", "fall"):
                     tab = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+                    refs = {cs: self.reference(ng, kind, edge, dd, cs) for cs in CONSTRAINT_SLEWS}
+                    self._slopes = {}
                     for i, ds in enumerate(CONSTRAINT_SLEWS):
                         for j, cs in enumerate(CONSTRAINT_SLEWS):
-                            tab[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, _predict(tab, i, j))
+                            # the first point starts from the other data edge's table, if done
+                            guess = _predict(tab, i, j) if i or j else first.get(kind)
+                            tab[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, refs[cs], guess, j)
+                    first[kind] = tab[0][0]
                     out.setdefault(tt, {})[f"{dd}_constraint"] = tab
         return out
 
@@ -879,8 +951,12 @@ class SeqCharacterizer:
             c0 = vec[self.ck] * vdd
             ramp, pw = 20e-12, 1e-9
             tstop = T0 + 2 * ramp + pw + LEAK_SETTLE + 20e-9
-            cmds = self._loads(self.ch.loads[0]) + self._sources(vec, {self.ck: (c0, vdd - c0, T0, ramp, pw)})
-            r = self.ch._tran(ng, cmds, tstop, LEAK_TMAX, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}"])
+            cmds = self._loads(self.ch.loads[0]) + self._sources(vec, {self.ck: (c0, vdd - c0, T0, ramp, pw)}, far=True)
+            ng.cmd("option method=gear")
+            try:
+                r = self.ch._tran(ng, cmds, tstop, LEAK_TMAX, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}"])
+            finally:
+                ng.cmd("option method=trap")
             if "il" not in r:
                 raise FlowError(f"{self.spec.name} {self.ch.corner}: no leakage current at {vec}")
             out.append((vec, -r["il"] * vdd))

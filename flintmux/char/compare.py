@@ -1,0 +1,197 @@
+"""Compare a freshly characterized Liberty set with another one (by default the committed one),
+value by value, within stated tolerances.
+
+    python -m flintmux.char.compare NEW_ROOT [--ref ROOT] [--corner C ...] [CELL ...]
+
+NEW_ROOT and ROOT hold cells/<cell>/<cell>_<corner>.lib (what ``python -m flintmux.char
+--out NEW_ROOT`` writes). Every number of every group is matched by its place (cell, pin,
+timing group keyed by related_pin / timing_type / when, table name, row, column); a group or
+value that is in one set and not in the other is reported as a structural difference.
+
+Tolerances (a value passes if it is within EITHER the relative OR the absolute bound; the
+absolute bound keeps values near zero from failing on noise):
+
+* delays and transitions (cell_*, *_transition): 1 % or 1 ps;
+* setup/hold constraints: 5 ps absolute (the search resolves them to 2 ps);
+* internal energy tables: 3 % or 2e-5 pJ (a difference of two supply charges);
+* leakage: 2 % or 1 pW; pin capacitances: 2 % or 0.05 fF;
+* anything else numeric (areas, limits, axes): equal to the printed digit.
+
+Exit status 0 if every value passes, 1 otherwise; the worst values are listed either way.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from flintmux.conditions import CORNERS
+from flintmux.errors import FlowError
+from flintmux.views import libread
+
+# (relative, absolute) in the Liberty's own units (ns, pF, pJ, pW)
+TOL = {
+    "timing": (0.01, 0.001),
+    "constraint": (0.0, 0.005),
+    "power": (0.03, 2e-5),
+    "leakage": (0.02, 1.0),
+    "capacitance": (0.02, 5e-5),
+    "exact": (0.0, 0.0),
+}
+
+
+def quantity(path: str) -> str:
+    """The tolerance class of a value from its place."""
+    last = path.rsplit("/", 1)[-1]
+    if re.match(r"(cell_(rise|fall)|(rise|fall)_transition)\b", last):
+        return "timing"
+    if last.startswith(("rise_constraint", "fall_constraint")):
+        return "constraint"
+    if last.startswith(("rise_power", "fall_power")):
+        return "power"
+    if "leakage" in path:
+        return "leakage"
+    if "capacitance" in last and "max_" not in last and "min_" not in last:
+        return "capacitance"
+    return "exact"
+
+
+def _num(s: str) -> float | None:
+    try:
+        return float(s)
+    except ValueError:
+        return None
+
+
+def flatten(g: libread.Group, prefix: str = "") -> dict[str, object]:
+    """{place: value} for every attribute and table entry below `g` (numbers as floats)."""
+    out: dict[str, object] = {}
+    for k, v in g.attrs.items():
+        n = _num(v)
+        out[f"{prefix}{k}"] = n if n is not None else v
+    for k, args in g.complex.items():
+        if k == "values":
+            rows = [libread._floats(a) for a in args]
+            for i, row in enumerate(rows):
+                for j, x in enumerate(row):
+                    out[f"{prefix}values[{i}][{j}]"] = x
+        else:
+            out[f"{prefix}{k}"] = " ".join(args)
+    seen: dict[str, int] = {}
+    for sub in g.groups:
+        key = sub.kind + (f"({sub.name})" if sub.name else "")
+        if sub.kind in ("timing", "internal_power", "leakage_power"):
+            key += "[" + ",".join(f"{a}={sub.attrs[a]}" for a in ("related_pin", "timing_type", "when")
+                                  if a in sub.attrs) + "]"
+        n = seen.get(key, 0)
+        seen[key] = n + 1
+        if n:
+            key += f"#{n}"
+        out.update(flatten(sub, f"{prefix}{key}/"))
+    return out
+
+
+@dataclass
+class Diff:
+    file: str
+    place: str
+    ref: object
+    new: object
+    kind: str
+    ok: bool
+
+    @property
+    def err(self) -> float:
+        """Deviation in units of the allowed one (<= 1 passes)."""
+        if not isinstance(self.ref, float) or not isinstance(self.new, float):
+            return 0.0 if self.ref == self.new else float("inf")
+        rel, ab = TOL[self.kind]
+        d = abs(self.new - self.ref)
+        allowed = max(rel * abs(self.ref), ab)
+        return 0.0 if d == 0 else (d / allowed if allowed else float("inf"))
+
+
+def compare_files(ref: Path, new: Path, label: str) -> list[Diff]:
+    a = flatten(libread.parse(ref.read_text()))
+    b = flatten(libread.parse(new.read_text()))
+    out = []
+    for place in sorted(set(a) | set(b)):
+        if place.startswith("comment") or "/" not in place:
+            continue                      # library header: not a characterized value
+        # table tags: the quantity is the table's name (e.g. .../cell_rise(flintmux_delay_5x5)/values[0][1])
+        tag = re.sub(r"\([^)]*\)", "", place.rsplit("/", 2)[-2]) if "/values[" in place else place
+        kind = quantity(tag if "/values[" in place else place)
+        if place not in a or place not in b:
+            out.append(Diff(label, place, a.get(place), b.get(place), "exact", False))
+            continue
+        d = Diff(label, place, a[place], b[place], kind, True)
+        d.ok = d.err <= 1.0
+        out.append(d)
+    return out
+
+
+def compare(new_root: Path, ref_root: Path, cells: list[str], corners: list[str]) -> list[Diff]:
+    diffs = []
+    for c in cells:
+        for k in corners:
+            rel = Path("cells") / c / f"{c}_{k}.lib"
+            r, n = ref_root / rel, new_root / rel
+            if not r.is_file() or not n.is_file():
+                diffs.append(Diff(str(rel), "(file)", r.is_file(), n.is_file(), "exact", False))
+                continue
+            diffs += compare_files(r, n, str(rel))
+    return diffs
+
+
+def summary(diffs: list[Diff], worst: int = 12) -> str:
+    lines = []
+    kinds = sorted({d.kind for d in diffs})
+    for k in kinds:
+        ds = [d for d in diffs if d.kind == k and isinstance(d.ref, float) and isinstance(d.new, float)]
+        if not ds:
+            continue
+        rel = max((abs(d.new - d.ref) / abs(d.ref) for d in ds if d.ref), default=0.0)
+        ab = max(abs(d.new - d.ref) for d in ds)
+        bad = sum(not d.ok for d in ds)
+        r, a = TOL[k]
+        lines.append(f"{k:12s} {len(ds):6d} values  max |diff| {ab:.4g}  max rel {rel * 100:.2f} %  "
+                     f"(tolerance {r * 100:g} % or {a:g})  failing {bad}")
+    struct = [d for d in diffs if not d.ok and d.kind == "exact"]
+    if struct:
+        lines.append(f"structure/exact: {len(struct)} differing")
+    lines.append("worst (deviation / allowed):")
+    for d in sorted(diffs, key=lambda d: -d.err)[:worst]:
+        lines.append(f"  {d.err:8.2f}  {d.file} {d.place}: {d.ref} -> {d.new}")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    from flintmux.layout.library import CELLS
+    from flintmux.layout.template import ROOT
+    ap = argparse.ArgumentParser(prog="python -m flintmux.char.compare", description=__doc__.splitlines()[0])
+    ap.add_argument("new", type=Path, help="root of the new set (cells/<cell>/<cell>_<corner>.lib)")
+    ap.add_argument("--ref", type=Path, default=ROOT, help="root of the reference set (default: the repo)")
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    ap.add_argument("cells", nargs="*", help="cells (default: every cell with a file in the new set)")
+    a = ap.parse_intermixed_args(argv)
+    corners = a.corner or list(CORNERS)
+    cells = a.cells or sorted(n for n in CELLS if any((a.new / "cells" / n / f"{n}_{k}.lib").is_file()
+                                                      for k in corners))
+    try:
+        if not cells:
+            raise FlowError(f"no characterized cell under {a.new}/cells; run python -m flintmux.char --out {a.new}")
+        diffs = compare(a.new, a.ref, cells, corners)
+    except FlowError as exc:
+        print(f"flintmux: error: {exc}", file=sys.stderr)
+        return 2
+    print(f"{len(cells)} cells x {len(corners)} corners: {a.new} against {a.ref}")
+    print(summary(diffs))
+    bad = [d for d in diffs if not d.ok]
+    print(f"{'FAIL' if bad else 'PASS'}: {len(bad)} of {len(diffs)} values outside the tolerance")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
