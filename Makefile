@@ -45,7 +45,7 @@ char: setup
 	@$(PY) -m flintmux.char
 
 check: setup
-	@$(PY) -m pytest -p no:cacheprovider tests
+	@$(PY) -m pytest -p no:cacheprovider --durations=10 tests
 
 test: check
 
