@@ -93,6 +93,34 @@ def deck(subjects, short: str, kit_file: Path) -> tuple[str, list]:
     return "\n".join(lines) + "\n", rows
 
 
+def ramp_deck(subjects, short: str, kit_file: Path, slews: dict) -> tuple[str, list]:
+    """Pass 2: every subject again, its pin driven by an ideal linear ramp with the 20-80 %
+    slew the kit inverter produced in pass 1 (what the characterization applies)."""
+    vdd = float(CORNERS[SHORT[short]]["vdd"])
+    lines = corner_header(short, [kit_file] + [s.spice for s in subjects])
+    cache: dict = {}
+    meas = []
+    for s in subjects:
+        pin, static, out, load, follows = (OURS | KIT)[s.cell]
+        for d in DRIVERS:
+            for k, (t0, pdir) in enumerate(((T_RISE, "FALL"), (T_FALL, "RISE"))):
+                tag = f"{s.cell}_{d[-5:]}_{k}"
+                p, o = f"p_{tag}", f"o_{tag}"
+                ramp = slews[f"sl_{s.cell}_{d[-5:]}_{k}"] / 0.6
+                v0, v1 = (vdd, 0) if pdir == "FALL" else (0, vdd)
+                lines.append(f"V_{tag} {p} 0 PWL(0 {v0} {t0:.6g} {v0} {t0 + ramp:.6g} {v1})")
+                nodes = {pin: p, out: o, "VDD": "vdd", "VSS": "0", "VPWR": "vdd", "VGND": "0"}
+                for q, v in static.items():
+                    nodes[q] = "vdd" if v else "0"
+                lines.append(instance(s, f"u_{tag}", nodes, cache))
+                lines.append(f"C_{tag} {o} 0 {load}p")
+                odir = pdir if follows else ("RISE" if pdir == "FALL" else "FALL")
+                meas.append(f".meas tran rl_{tag} TRIG v({p}) VAL={vdd / 2:.4g} TD={t0:.6g} {pdir}=1 "
+                            f"TARG v({o}) VAL={vdd / 2:.4g} TD={t0:.6g} {odir}=1")
+    lines += [f".tran {TMAX_S:.3g} {T_STOP:.6g} 0 {TMAX_S:.3g}"] + meas + [".end"]
+    return "\n".join(lines) + "\n", []
+
+
 def liberty_for(subj, corner: str) -> Path:
     if subj.kind == "ours":
         return ROOT / "cells" / subj.cell / f"{subj.cell}_{corner}.lib"
@@ -108,6 +136,9 @@ def run(corners, workdir: Path = BUILD_BENCH / "in_context") -> list[dict]:
         corner = SHORT[short]
         text, rows = deck(subjects, short, kit_file)
         vals = parse_values(run_ngspice(text, workdir / short, f"ctx_{short}"))
+        slews = {k: v for k, v in vals.items() if k.startswith("sl_")}
+        text2, _ = ramp_deck(subjects, short, kit_file, slews)
+        vals.update(parse_values(run_ngspice(text2, workdir / short, f"ramp_{short}")))
         libs: dict = {}
         for s, d, k, table, tag, load in rows:
             lp = liberty_for(s, corner)
@@ -116,8 +147,9 @@ def run(corners, workdir: Path = BUILD_BENCH / "in_context") -> list[dict]:
             slew = vals[f"sl_{tag}_{k}"] * 1e9
             sim = vals[f"dl_{tag}_{k}"] * 1e9
             tab = libread.delay(lib, s.cell, o, pin, table, slew, load, timing_type="combinational")
+            ramp = vals[f"rl_{tag}_{k}"] * 1e9
             out.append(dict(corner=short, cell=s.cell, kind=s.kind, driver=d, table=table, slew=slew,
-                            load=load, sim=sim, lib=tab, err=(tab - sim) / sim))
+                            load=load, sim=sim, ramp=ramp, lib=tab, err=(tab - sim) / sim))
     return out
 
 
@@ -131,12 +163,18 @@ def markdown(res: list[dict], seconds: float) -> str:
          "Ours: Magic-extracted netlist against our Liberty; kit: schematic netlist against the kit's",
          "Liberty (the same comparison for the kit's own library).",
          "",
-         "| corner | cell | driver | arc | pin slew ps | load fF | simulated ps | Liberty ps | error % |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         "Split of the error: `shape` = the same cell behind an ideal linear ramp of the same 20-80 %",
+         "slew (what characterization applies) against the inverter-driven run; `table` = Liberty",
+         "against that ramp run (the bilinear interpolation between table points).",
+         "",
+         "| corner | cell | driver | arc | pin slew ps | load fF | simulated ps | ramp ps | Liberty ps "
+         "| error % | shape % | table % |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res:
         L.append(f"| {r['corner']} | {r['cell']} | {r['driver'].replace('sg13g2_', '')} | {r['table']} | "
-                 f"{r['slew'] * 1e3:.1f} | {r['load'] * 1e3:.0f} | {r['sim'] * 1e3:.1f} | {r['lib'] * 1e3:.1f} | "
-                 f"{r['err'] * 100:+.1f} |")
+                 f"{r['slew'] * 1e3:.1f} | {r['load'] * 1e3:.0f} | {r['sim'] * 1e3:.1f} | {r['ramp'] * 1e3:.1f} | "
+                 f"{r['lib'] * 1e3:.1f} | {r['err'] * 100:+.1f} | {(r['ramp'] / r['sim'] - 1) * 100:+.1f} | "
+                 f"{(r['lib'] / r['ramp'] - 1) * 100:+.1f} |")
     L.append("")
     for kind in ("ours", "kit-sch"):
         sel = [r for r in res if r["kind"] == kind]

@@ -12,9 +12,11 @@ CORNERS: dict[str, dict] = {
 }
 
 # Axes (ns, pF). Slews are kit axis values (0.0186 .. 2.5074 = the kit's max_transition),
-# loads are for drive 1 and scale with the drive factor.
+# loads are for drive 1 and scale with the drive factor. The last load is the kit's table top
+# and max_capacitance (sg13g2_stdcell: 0.3 pF x drive, e.g. inv_1 0.3, mux2_2 0.6, einvn_8 2.4),
+# so our max_capacitance matches the kit peers' and is never an extrapolation of the table.
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-LOADS_X1 = (0.001, 0.005, 0.02, 0.06, 0.15)
+LOADS_X1 = (0.001, 0.005, 0.02, 0.06, 0.15, 0.3)
 
 # Constraint axes (ns): constrained (data) pin slew x related (clock) pin slew, 3 x 3.
 CONSTRAINT_SLEWS = (0.0186, 0.3294, 1.263)

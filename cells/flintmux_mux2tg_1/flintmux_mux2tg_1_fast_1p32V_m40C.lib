@@ -37,20 +37,21 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_mux2tg_1_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_mux2tg_1) {
     area : 18.144;
+    cell_footprint : "mux2tg";
     cell_leakage_power : 236.7;
     leakage_power () {
       value : 394.3;
@@ -88,53 +89,53 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05331, 0.06169, 0.08893, 0.1591, 0.3162", \
-            "0.08448, 0.093, 0.1202, 0.1904, 0.3461", \
-            "0.1356, 0.147, 0.1758, 0.2462, 0.404", \
-            "0.2209, 0.2391, 0.2801, 0.3543, 0.5126", \
-            "0.2831, 0.3055, 0.3581, 0.4429, 0.6061" \
+            "0.05331, 0.06169, 0.08893, 0.1591, 0.3162, 0.5784", \
+            "0.08448, 0.093, 0.1202, 0.1904, 0.3461, 0.6079", \
+            "0.1356, 0.147, 0.1758, 0.2462, 0.404, 0.6659", \
+            "0.2209, 0.2391, 0.2801, 0.3543, 0.5126, 0.7745", \
+            "0.2831, 0.3055, 0.3581, 0.4429, 0.6061, 0.8709" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01184, 0.02105, 0.05855, 0.1608, 0.3914", \
-            "0.01307, 0.02182, 0.05871, 0.1608, 0.3915", \
-            "0.02155, 0.02923, 0.06152, 0.1618, 0.392", \
-            "0.04066, 0.05178, 0.08063, 0.1691, 0.3948", \
-            "0.05675, 0.07056, 0.1045, 0.1861, 0.4053" \
+            "0.01184, 0.02105, 0.05855, 0.1608, 0.3914, 0.7756", \
+            "0.01307, 0.02182, 0.05871, 0.1608, 0.3915, 0.7757", \
+            "0.02155, 0.02923, 0.06152, 0.1618, 0.392, 0.7757", \
+            "0.04066, 0.05178, 0.08063, 0.1691, 0.3948, 0.7771", \
+            "0.05675, 0.07056, 0.1045, 0.1861, 0.4053, 0.7837" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05551, 0.06333, 0.08679, 0.1457, 0.2771", \
-            "0.08396, 0.09199, 0.1156, 0.1745, 0.3053", \
-            "0.1293, 0.1397, 0.1656, 0.2254, 0.3578", \
-            "0.1967, 0.2132, 0.2498, 0.3145, 0.4479", \
-            "0.2355, 0.256, 0.3033, 0.3786, 0.5178" \
+            "0.05551, 0.06333, 0.08679, 0.1457, 0.2771, 0.4967", \
+            "0.08396, 0.09199, 0.1156, 0.1745, 0.3053, 0.5246", \
+            "0.1293, 0.1397, 0.1656, 0.2254, 0.3578, 0.5768", \
+            "0.1967, 0.2132, 0.2498, 0.3145, 0.4479, 0.6674", \
+            "0.2355, 0.256, 0.3033, 0.3786, 0.5178, 0.741" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01083, 0.01836, 0.04769, 0.1285, 0.3116", \
-            "0.01192, 0.01917, 0.04799, 0.1288, 0.312", \
-            "0.01941, 0.02605, 0.05175, 0.1304, 0.3124", \
-            "0.03778, 0.04677, 0.0703, 0.1392, 0.3167", \
-            "0.05384, 0.06504, 0.09259, 0.1572, 0.3292" \
+            "0.01083, 0.01836, 0.04769, 0.1285, 0.3116, 0.6169", \
+            "0.01192, 0.01917, 0.04799, 0.1288, 0.312, 0.6169", \
+            "0.01941, 0.02605, 0.05175, 0.1304, 0.3124, 0.6167", \
+            "0.03778, 0.04677, 0.0703, 0.1392, 0.3167, 0.6196", \
+            "0.05384, 0.06504, 0.09259, 0.1572, 0.3292, 0.6277" \
           );
         }
       }
@@ -142,48 +143,48 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05614, 0.06452, 0.09178, 0.1619, 0.319", \
-            "0.08617, 0.09466, 0.1219, 0.1919, 0.3473", \
-            "0.1371, 0.1485, 0.1772, 0.2477, 0.4057", \
-            "0.222, 0.2402, 0.2812, 0.3554, 0.5138", \
-            "0.284, 0.3064, 0.359, 0.4438, 0.607" \
+            "0.05614, 0.06452, 0.09178, 0.1619, 0.319, 0.5813", \
+            "0.08617, 0.09466, 0.1219, 0.1919, 0.3473, 0.6092", \
+            "0.1371, 0.1485, 0.1772, 0.2477, 0.4057, 0.6675", \
+            "0.222, 0.2402, 0.2812, 0.3554, 0.5138, 0.7758", \
+            "0.284, 0.3064, 0.359, 0.4438, 0.607, 0.8719" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01176, 0.02105, 0.05855, 0.1608, 0.3914", \
-            "0.01294, 0.02174, 0.05871, 0.161, 0.3914", \
-            "0.02145, 0.02915, 0.06147, 0.1619, 0.392", \
-            "0.04065, 0.05178, 0.08062, 0.1692, 0.3949", \
-            "0.05678, 0.07053, 0.1045, 0.1861, 0.4054" \
+            "0.01176, 0.02105, 0.05855, 0.1608, 0.3914, 0.7756", \
+            "0.01294, 0.02174, 0.05871, 0.161, 0.3914, 0.7757", \
+            "0.02145, 0.02915, 0.06147, 0.1619, 0.392, 0.7756", \
+            "0.04065, 0.05178, 0.08062, 0.1692, 0.3949, 0.7772", \
+            "0.05678, 0.07053, 0.1045, 0.1861, 0.4054, 0.7838" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05273, 0.06055, 0.084, 0.1428, 0.2742", \
-            "0.08287, 0.09094, 0.1146, 0.1736, 0.3046", \
-            "0.1287, 0.1391, 0.1651, 0.2249, 0.3575", \
-            "0.1967, 0.2132, 0.2498, 0.3145, 0.4481", \
-            "0.2357, 0.2562, 0.3035, 0.3788, 0.518" \
+            "0.05273, 0.06055, 0.084, 0.1428, 0.2742, 0.4938", \
+            "0.08287, 0.09094, 0.1146, 0.1736, 0.3046, 0.5239", \
+            "0.1287, 0.1391, 0.1651, 0.2249, 0.3575, 0.5765", \
+            "0.1967, 0.2132, 0.2498, 0.3145, 0.4481, 0.6676", \
+            "0.2357, 0.2562, 0.3035, 0.3788, 0.518, 0.7413" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01077, 0.01832, 0.04767, 0.1286, 0.3116", \
-            "0.01202, 0.01925, 0.04795, 0.1288, 0.312", \
-            "0.01944, 0.0261, 0.05183, 0.1307, 0.3125", \
-            "0.03777, 0.04676, 0.07029, 0.1394, 0.3169", \
-            "0.05383, 0.06507, 0.09256, 0.1571, 0.3293" \
+            "0.01077, 0.01832, 0.04767, 0.1286, 0.3116, 0.6169", \
+            "0.01202, 0.01925, 0.04795, 0.1288, 0.312, 0.6169", \
+            "0.01944, 0.0261, 0.05183, 0.1307, 0.3125, 0.6167", \
+            "0.03777, 0.04676, 0.07029, 0.1394, 0.3169, 0.6199", \
+            "0.05383, 0.06507, 0.09256, 0.1571, 0.3293, 0.628" \
           );
         }
       }
@@ -193,48 +194,48 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0774, 0.08576, 0.113, 0.1832, 0.3406", \
-            "0.1076, 0.116, 0.1434, 0.2145, 0.3722", \
-            "0.153, 0.1614, 0.1888, 0.2597, 0.4204", \
-            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991", \
-            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538" \
+            "0.0774, 0.08576, 0.113, 0.1832, 0.3406, 0.603", \
+            "0.1076, 0.116, 0.1434, 0.2145, 0.3722, 0.6342", \
+            "0.153, 0.1614, 0.1888, 0.2597, 0.4204, 0.6822", \
+            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991, 0.7608", \
+            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538, 0.8158" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913", \
-            "0.01177, 0.0211, 0.0586, 0.1609, 0.3917", \
-            "0.01185, 0.02115, 0.05862, 0.161, 0.3914", \
-            "0.01245, 0.02152, 0.05873, 0.161, 0.3917", \
-            "0.01324, 0.02204, 0.05885, 0.161, 0.3917" \
+            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913, 0.7755", \
+            "0.01177, 0.0211, 0.0586, 0.1609, 0.3917, 0.7757", \
+            "0.01185, 0.02115, 0.05862, 0.161, 0.3914, 0.7757", \
+            "0.01245, 0.02152, 0.05873, 0.161, 0.3917, 0.7757", \
+            "0.01324, 0.02204, 0.05885, 0.161, 0.3917, 0.7757" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032", \
-            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336", \
-            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797", \
-            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517", \
-            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017" \
+            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032, 0.5241", \
+            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336, 0.5528", \
+            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797, 0.599", \
+            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517, 0.6712", \
+            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017, 0.7209" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116", \
-            "0.01079, 0.01842, 0.04773, 0.1287, 0.312", \
-            "0.01088, 0.01848, 0.04781, 0.1287, 0.312", \
-            "0.01141, 0.01887, 0.04797, 0.1288, 0.3121", \
-            "0.01213, 0.01945, 0.04813, 0.1287, 0.3121" \
+            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116, 0.6168", \
+            "0.01079, 0.01842, 0.04773, 0.1287, 0.312, 0.6169", \
+            "0.01088, 0.01848, 0.04781, 0.1287, 0.312, 0.6169", \
+            "0.01141, 0.01887, 0.04797, 0.1288, 0.3121, 0.6169", \
+            "0.01213, 0.01945, 0.04813, 0.1287, 0.3121, 0.6169" \
           );
         }
       }
@@ -244,48 +245,48 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06133, 0.0697, 0.09694, 0.1671, 0.3238", \
-            "0.08833, 0.09675, 0.124, 0.1943, 0.3506", \
-            "0.1284, 0.1371, 0.1646, 0.2352, 0.3936", \
-            "0.1977, 0.2079, 0.236, 0.3066, 0.4647", \
-            "0.2451, 0.257, 0.2865, 0.3571, 0.5152" \
+            "0.06133, 0.0697, 0.09694, 0.1671, 0.3238, 0.5867", \
+            "0.08833, 0.09675, 0.124, 0.1943, 0.3506, 0.6125", \
+            "0.1284, 0.1371, 0.1646, 0.2352, 0.3936, 0.6554", \
+            "0.1977, 0.2079, 0.236, 0.3066, 0.4647, 0.7266", \
+            "0.2451, 0.257, 0.2865, 0.3571, 0.5152, 0.777" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01173, 0.02099, 0.05854, 0.1608, 0.3913", \
-            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917", \
-            "0.01336, 0.02216, 0.05892, 0.161, 0.3913", \
-            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918", \
-            "0.02208, 0.03018, 0.06224, 0.162, 0.3918" \
+            "0.01173, 0.02099, 0.05854, 0.1608, 0.3913, 0.7757", \
+            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917, 0.7757", \
+            "0.01336, 0.02216, 0.05892, 0.161, 0.3913, 0.7756", \
+            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918, 0.7757", \
+            "0.02208, 0.03018, 0.06224, 0.162, 0.3918, 0.7758" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05774, 0.06558, 0.08901, 0.1478, 0.2794", \
-            "0.0844, 0.09227, 0.1158, 0.1751, 0.306", \
-            "0.1251, 0.1333, 0.1572, 0.2165, 0.3499", \
-            "0.1988, 0.2082, 0.2334, 0.2931, 0.4255", \
-            "0.2519, 0.2628, 0.2894, 0.3495, 0.4819" \
+            "0.05774, 0.06558, 0.08901, 0.1478, 0.2794, 0.4985", \
+            "0.0844, 0.09227, 0.1158, 0.1751, 0.306, 0.5253", \
+            "0.1251, 0.1333, 0.1572, 0.2165, 0.3499, 0.5692", \
+            "0.1988, 0.2082, 0.2334, 0.2931, 0.4255, 0.6447", \
+            "0.2519, 0.2628, 0.2894, 0.3495, 0.4819, 0.7009" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01073, 0.01829, 0.04766, 0.1285, 0.3116", \
-            "0.0109, 0.01849, 0.04781, 0.1287, 0.3119", \
-            "0.01211, 0.01947, 0.04824, 0.1288, 0.312", \
-            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123", \
-            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127" \
+            "0.01073, 0.01829, 0.04766, 0.1285, 0.3116, 0.6169", \
+            "0.0109, 0.01849, 0.04781, 0.1287, 0.3119, 0.6167", \
+            "0.01211, 0.01947, 0.04824, 0.1288, 0.312, 0.6168", \
+            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123, 0.6169", \
+            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127, 0.617" \
           );
         }
       }
@@ -293,175 +294,175 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0774, 0.08576, 0.113, 0.1832, 0.3406", \
-            "0.1076, 0.116, 0.1434, 0.2145, 0.3722", \
-            "0.153, 0.1614, 0.1888, 0.2597, 0.4204", \
-            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991", \
-            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538" \
+            "0.0774, 0.08576, 0.113, 0.1832, 0.3406, 0.603", \
+            "0.1076, 0.116, 0.1434, 0.2145, 0.3722, 0.6342", \
+            "0.153, 0.1614, 0.1888, 0.2597, 0.4204, 0.6822", \
+            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991, 0.7608", \
+            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538, 0.8158" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913", \
-            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917", \
-            "0.01336, 0.02216, 0.05892, 0.161, 0.3914", \
-            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918", \
-            "0.02208, 0.03018, 0.06224, 0.162, 0.3918" \
+            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913, 0.7757", \
+            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917, 0.7757", \
+            "0.01336, 0.02216, 0.05892, 0.161, 0.3914, 0.7757", \
+            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918, 0.7757", \
+            "0.02208, 0.03018, 0.06224, 0.162, 0.3918, 0.7758" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032", \
-            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336", \
-            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797", \
-            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517", \
-            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017" \
+            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032, 0.5241", \
+            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336, 0.5528", \
+            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797, 0.599", \
+            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517, 0.6712", \
+            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017, 0.7209" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116", \
-            "0.0109, 0.01849, 0.04781, 0.1287, 0.312", \
-            "0.01211, 0.01947, 0.04824, 0.1288, 0.312", \
-            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123", \
-            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127" \
+            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116, 0.6169", \
+            "0.0109, 0.01849, 0.04781, 0.1287, 0.312, 0.6169", \
+            "0.01211, 0.01947, 0.04824, 0.1288, 0.312, 0.6169", \
+            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123, 0.6169", \
+            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127, 0.617" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0003122, 0.00001308, 0.0003966, 0.0005425, 0.0005081", \
-            "0.00001018, 0.0001628, 0.0004443, 0.0007857, 0.0007458", \
-            "0.002673, 0.002639, 0.002751, 0.002963, 0.002894", \
-            "0.01509, 0.01465, 0.01432, 0.01429, 0.01444", \
-            "0.03204, 0.03124, 0.03044, 0.03007, 0.03" \
+            "-0.0003122, 0.00001308, 0.0003966, 0.0005425, 0.0005081, 0.0006657", \
+            "0.00001018, 0.0001628, 0.0004443, 0.0007857, 0.0007458, 0.0007786", \
+            "0.002673, 0.002639, 0.002751, 0.002963, 0.002894, 0.00296", \
+            "0.01509, 0.01465, 0.01432, 0.01429, 0.01444, 0.01453", \
+            "0.03204, 0.03124, 0.03044, 0.03007, 0.03, 0.03003" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01822, 0.01846, 0.01876, 0.01872, 0.01907", \
-            "0.0184, 0.01861, 0.01897, 0.0192, 0.01891", \
-            "0.02098, 0.02099, 0.02118, 0.02142, 0.02136", \
-            "0.03344, 0.03298, 0.03275, 0.03282, 0.03298", \
-            "0.05052, 0.0497, 0.04893, 0.0487, 0.04874" \
+            "0.01822, 0.01846, 0.01876, 0.01872, 0.01907, 0.01929", \
+            "0.0184, 0.01861, 0.01897, 0.0192, 0.01891, 0.01896", \
+            "0.02098, 0.02099, 0.02118, 0.02142, 0.02136, 0.02133", \
+            "0.03344, 0.03298, 0.03275, 0.03282, 0.03298, 0.03306", \
+            "0.05052, 0.0497, 0.04893, 0.0487, 0.04874, 0.04881" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003007, 0.003186, 0.003548, 0.003696, 0.003759", \
-            "0.003247, 0.003394, 0.00368, 0.003988, 0.003957", \
-            "0.00594, 0.005907, 0.006022, 0.006238, 0.006174", \
-            "0.01838, 0.01793, 0.01761, 0.01757, 0.01773", \
-            "0.03532, 0.03453, 0.03373, 0.03336, 0.03329" \
+            "0.003007, 0.003186, 0.003548, 0.003696, 0.003759, 0.003837", \
+            "0.003247, 0.003394, 0.00368, 0.003988, 0.003957, 0.003988", \
+            "0.00594, 0.005907, 0.006022, 0.006238, 0.006174, 0.006241", \
+            "0.01838, 0.01793, 0.01761, 0.01757, 0.01773, 0.01781", \
+            "0.03532, 0.03453, 0.03373, 0.03336, 0.03329, 0.03332" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01463, 0.01508, 0.01535, 0.01546, 0.01563", \
-            "0.01506, 0.01526, 0.01556, 0.01588, 0.01563", \
-            "0.01766, 0.01767, 0.01786, 0.0181, 0.01804", \
-            "0.03014, 0.02969, 0.02945, 0.02952, 0.02968", \
-            "0.04722, 0.04641, 0.04564, 0.04541, 0.04546" \
+            "0.01463, 0.01508, 0.01535, 0.01546, 0.01563, 0.01206", \
+            "0.01506, 0.01526, 0.01556, 0.01588, 0.01563, 0.01563", \
+            "0.01766, 0.01767, 0.01786, 0.0181, 0.01804, 0.01801", \
+            "0.03014, 0.02969, 0.02945, 0.02952, 0.02968, 0.02976", \
+            "0.04722, 0.04641, 0.04564, 0.04541, 0.04546, 0.04552" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002517, 0.002915, 0.003164, 0.003326, 0.003572", \
-            "0.002463, 0.0027, 0.002515, 0.002737, 0.003433", \
-            "0.003928, 0.00416, 0.004499, 0.004557, 0.003758", \
-            "0.01249, 0.01268, 0.013, 0.01327, 0.01245", \
-            "0.02503, 0.02519, 0.02549, 0.02565, 0.0252" \
+            "0.002517, 0.002915, 0.003164, 0.003326, 0.003572, 0.003097", \
+            "0.002463, 0.0027, 0.002515, 0.002737, 0.003433, 0.003459", \
+            "0.003928, 0.00416, 0.004499, 0.004557, 0.003758, 0.004902", \
+            "0.01249, 0.01268, 0.013, 0.01327, 0.01245, 0.01245", \
+            "0.02503, 0.02519, 0.02549, 0.02565, 0.0252, 0.02525" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02772, 0.02809, 0.02842, 0.02854, 0.02927", \
-            "0.0279, 0.02809, 0.02855, 0.02817, 0.02879", \
-            "0.0295, 0.02978, 0.03011, 0.03024, 0.02864", \
-            "0.03822, 0.03848, 0.03882, 0.03908, 0.04047", \
-            "0.05085, 0.05107, 0.05141, 0.05175, 0.05263" \
+            "0.02772, 0.02809, 0.02842, 0.02854, 0.02927, 0.02729", \
+            "0.0279, 0.02809, 0.02855, 0.02817, 0.02879, 0.02682", \
+            "0.0295, 0.02978, 0.03011, 0.03024, 0.02864, 0.0286", \
+            "0.03822, 0.03848, 0.03882, 0.03908, 0.04047, 0.04045", \
+            "0.05085, 0.05107, 0.05141, 0.05175, 0.05263, 0.05271" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01363, 0.014, 0.01438, 0.01405, 0.01452", \
-            "0.01366, 0.01387, 0.01418, 0.0144, 0.01398", \
-            "0.01551, 0.01566, 0.01597, 0.01605, 0.01633", \
-            "0.0254, 0.02546, 0.02567, 0.0259, 0.02609", \
-            "0.03949, 0.03948, 0.03963, 0.0399, 0.04008" \
+            "0.01363, 0.014, 0.01438, 0.01405, 0.01452, 0.02239", \
+            "0.01366, 0.01387, 0.01418, 0.0144, 0.01398, 0.01359", \
+            "0.01551, 0.01566, 0.01597, 0.01605, 0.01633, 0.01635", \
+            "0.0254, 0.02546, 0.02567, 0.0259, 0.02609, 0.02614", \
+            "0.03949, 0.03948, 0.03963, 0.0399, 0.04008, 0.04032" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01264, 0.01287, 0.0132, 0.01331, 0.01332", \
-            "0.01227, 0.01254, 0.01288, 0.01313, 0.01248", \
-            "0.01397, 0.01419, 0.01453, 0.01484, 0.01507", \
-            "0.02376, 0.02385, 0.02414, 0.02442, 0.02481", \
-            "0.03782, 0.03783, 0.03805, 0.03832, 0.03871" \
+            "0.01264, 0.01287, 0.0132, 0.01331, 0.01332, 0.01351", \
+            "0.01227, 0.01254, 0.01288, 0.01313, 0.01248, 0.0125", \
+            "0.01397, 0.01419, 0.01453, 0.01484, 0.01507, 0.0151", \
+            "0.02376, 0.02385, 0.02414, 0.02442, 0.02481, 0.02486", \
+            "0.03782, 0.03783, 0.03805, 0.03832, 0.03871, 0.03876" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008072, 0.008459, 0.008772, 0.008686, 0.009045", \
-            "0.008059, 0.008286, 0.008347, 0.008568, 0.008706", \
-            "0.009718, 0.009912, 0.01023, 0.0103, 0.01005", \
-            "0.01895, 0.01907, 0.01933, 0.01959, 0.01927", \
-            "0.03226, 0.03233, 0.03256, 0.03278, 0.03264" \
+            "0.008072, 0.008459, 0.008772, 0.008686, 0.009045, 0.01274", \
+            "0.008059, 0.008286, 0.008347, 0.008568, 0.008706, 0.008526", \
+            "0.009718, 0.009912, 0.01023, 0.0103, 0.01005, 0.01063", \
+            "0.01895, 0.01907, 0.01933, 0.01959, 0.01927, 0.0193", \
+            "0.03226, 0.03233, 0.03256, 0.03278, 0.03264, 0.03278" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02018, 0.02048, 0.02081, 0.02092, 0.0213", \
-            "0.02008, 0.02032, 0.02071, 0.02065, 0.02063", \
-            "0.02174, 0.02198, 0.02232, 0.02254, 0.02185", \
-            "0.03099, 0.03117, 0.03148, 0.03175, 0.03264", \
-            "0.04433, 0.04445, 0.04473, 0.04503, 0.04567" \
+            "0.02018, 0.02048, 0.02081, 0.02092, 0.0213, 0.0204", \
+            "0.02008, 0.02032, 0.02071, 0.02065, 0.02063, 0.01966", \
+            "0.02174, 0.02198, 0.02232, 0.02254, 0.02185, 0.02185", \
+            "0.03099, 0.03117, 0.03148, 0.03175, 0.03264, 0.03265", \
+            "0.04433, 0.04445, 0.04473, 0.04503, 0.04567, 0.04574" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_mux2tg_1_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_mux2tg_1) {
     area : 18.144;
+    cell_footprint : "mux2tg";
     cell_leakage_power : 152.4;
     leakage_power () {
       value : 174.8;
@@ -88,53 +89,53 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07956, 0.09234, 0.135, 0.2454, 0.4931", \
-            "0.1136, 0.1263, 0.1689, 0.2798, 0.527", \
-            "0.1924, 0.207, 0.2502, 0.3611, 0.6091", \
-            "0.3328, 0.3576, 0.4109, 0.5218, 0.7696", \
-            "0.4304, 0.4632, 0.5332, 0.6508, 0.8989" \
+            "0.07956, 0.09234, 0.135, 0.2454, 0.4931, 0.9073", \
+            "0.1136, 0.1263, 0.1689, 0.2798, 0.527, 0.9398", \
+            "0.1924, 0.207, 0.2502, 0.3611, 0.6091, 1.022", \
+            "0.3328, 0.3576, 0.4109, 0.5218, 0.7696, 1.182", \
+            "0.4304, 0.4632, 0.5332, 0.6508, 0.8989, 1.312" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01758, 0.03225, 0.09113, 0.2508, 0.6105", \
-            "0.01779, 0.0324, 0.09124, 0.251, 0.6104", \
-            "0.02554, 0.03756, 0.09281, 0.2513, 0.6107", \
-            "0.05138, 0.06474, 0.1071, 0.2548, 0.6124", \
-            "0.0735, 0.09136, 0.134, 0.2657, 0.6156" \
+            "0.01758, 0.03225, 0.09113, 0.2508, 0.6105, 1.21", \
+            "0.01779, 0.0324, 0.09124, 0.251, 0.6104, 1.21", \
+            "0.02554, 0.03756, 0.09281, 0.2513, 0.6107, 1.21", \
+            "0.05138, 0.06474, 0.1071, 0.2548, 0.6124, 1.211", \
+            "0.0735, 0.09136, 0.134, 0.2657, 0.6156, 1.213" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08293, 0.09459, 0.1296, 0.2177, 0.4152", \
-            "0.1136, 0.1252, 0.1603, 0.2486, 0.4453", \
-            "0.1872, 0.2008, 0.2377, 0.3269, 0.5245", \
-            "0.3116, 0.3335, 0.3805, 0.4715, 0.6693", \
-            "0.3906, 0.4197, 0.4811, 0.5807, 0.7798" \
+            "0.08293, 0.09459, 0.1296, 0.2177, 0.4152, 0.7445", \
+            "0.1136, 0.1252, 0.1603, 0.2486, 0.4453, 0.7739", \
+            "0.1872, 0.2008, 0.2377, 0.3269, 0.5245, 0.8531", \
+            "0.3116, 0.3335, 0.3805, 0.4715, 0.6693, 0.9985", \
+            "0.3906, 0.4197, 0.4811, 0.5807, 0.7798, 1.109" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01598, 0.02708, 0.06997, 0.188, 0.4551", \
-            "0.01612, 0.02726, 0.07012, 0.1882, 0.4552", \
-            "0.02291, 0.03283, 0.07304, 0.1892, 0.4553", \
-            "0.04662, 0.05718, 0.08934, 0.1952, 0.4588", \
-            "0.06813, 0.08214, 0.1148, 0.209, 0.4637" \
+            "0.01598, 0.02708, 0.06997, 0.188, 0.4551, 0.9004", \
+            "0.01612, 0.02726, 0.07012, 0.1882, 0.4552, 0.9003", \
+            "0.02291, 0.03283, 0.07304, 0.1892, 0.4553, 0.9004", \
+            "0.04662, 0.05718, 0.08934, 0.1952, 0.4588, 0.9026", \
+            "0.06813, 0.08214, 0.1148, 0.209, 0.4637, 0.9054" \
           );
         }
       }
@@ -142,48 +143,48 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0843, 0.09709, 0.1397, 0.2502, 0.4981", \
-            "0.116, 0.1288, 0.1714, 0.2823, 0.5299", \
-            "0.1947, 0.2093, 0.2525, 0.3635, 0.6115", \
-            "0.3348, 0.3596, 0.4129, 0.5239, 0.7718", \
-            "0.4322, 0.465, 0.535, 0.6526, 0.9008" \
+            "0.0843, 0.09709, 0.1397, 0.2502, 0.4981, 0.9115", \
+            "0.116, 0.1288, 0.1714, 0.2823, 0.5299, 0.9426", \
+            "0.1947, 0.2093, 0.2525, 0.3635, 0.6115, 1.024", \
+            "0.3348, 0.3596, 0.4129, 0.5239, 0.7718, 1.185", \
+            "0.4322, 0.465, 0.535, 0.6526, 0.9008, 1.314" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01758, 0.03224, 0.09113, 0.2508, 0.6105", \
-            "0.01777, 0.03241, 0.09118, 0.2509, 0.6105", \
-            "0.02536, 0.03746, 0.09279, 0.2513, 0.6107", \
-            "0.05126, 0.06461, 0.1071, 0.2549, 0.6126", \
-            "0.0735, 0.09138, 0.1339, 0.2657, 0.6158" \
+            "0.01758, 0.03224, 0.09113, 0.2508, 0.6105, 1.21", \
+            "0.01777, 0.03241, 0.09118, 0.2509, 0.6105, 1.21", \
+            "0.02536, 0.03746, 0.09279, 0.2513, 0.6107, 1.21", \
+            "0.05126, 0.06461, 0.1071, 0.2549, 0.6126, 1.211", \
+            "0.0735, 0.09138, 0.1339, 0.2657, 0.6158, 1.213" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07763, 0.0893, 0.1243, 0.2124, 0.4093", \
-            "0.1114, 0.123, 0.1581, 0.2465, 0.4432", \
-            "0.1857, 0.1994, 0.2364, 0.3258, 0.5235", \
-            "0.3111, 0.333, 0.38, 0.4711, 0.6691", \
-            "0.3905, 0.4196, 0.481, 0.5806, 0.7799" \
+            "0.07763, 0.0893, 0.1243, 0.2124, 0.4093, 0.7394", \
+            "0.1114, 0.123, 0.1581, 0.2465, 0.4432, 0.7717", \
+            "0.1857, 0.1994, 0.2364, 0.3258, 0.5235, 0.852", \
+            "0.3111, 0.333, 0.38, 0.4711, 0.6691, 0.9986", \
+            "0.3905, 0.4196, 0.481, 0.5806, 0.7799, 1.109" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01592, 0.02704, 0.06995, 0.188, 0.4552", \
-            "0.01605, 0.02723, 0.07001, 0.1883, 0.4553", \
-            "0.02303, 0.03296, 0.07329, 0.1894, 0.4553", \
-            "0.04661, 0.05719, 0.0894, 0.1955, 0.4592", \
-            "0.06809, 0.08207, 0.1148, 0.2093, 0.464" \
+            "0.01592, 0.02704, 0.06995, 0.188, 0.4552, 0.9003", \
+            "0.01605, 0.02723, 0.07001, 0.1883, 0.4553, 0.9002", \
+            "0.02303, 0.03296, 0.07329, 0.1894, 0.4553, 0.9004", \
+            "0.04661, 0.05719, 0.0894, 0.1955, 0.4592, 0.903", \
+            "0.06809, 0.08207, 0.1148, 0.2093, 0.464, 0.9056" \
           );
         }
       }
@@ -193,48 +194,48 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281", \
-            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679", \
-            "0.2175, 0.2303, 0.273, 0.3846, 0.6356", \
-            "0.3394, 0.3522, 0.395, 0.5063, 0.7561", \
-            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436" \
+            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281, 0.9429", \
+            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679, 0.9806", \
+            "0.2175, 0.2303, 0.273, 0.3846, 0.6356, 1.048", \
+            "0.3394, 0.3522, 0.395, 0.5063, 0.7561, 1.169", \
+            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436, 1.256" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105", \
-            "0.01757, 0.03231, 0.0912, 0.251, 0.6105", \
-            "0.01759, 0.03228, 0.0912, 0.2508, 0.6107", \
-            "0.01813, 0.03261, 0.09128, 0.2509, 0.6104", \
-            "0.01894, 0.03307, 0.09137, 0.2511, 0.6106" \
+            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105, 1.21", \
+            "0.01757, 0.03231, 0.0912, 0.251, 0.6105, 1.21", \
+            "0.01759, 0.03228, 0.0912, 0.2508, 0.6107, 1.21", \
+            "0.01813, 0.03261, 0.09128, 0.2509, 0.6104, 1.21", \
+            "0.01894, 0.03307, 0.09137, 0.2511, 0.6106, 1.21" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1224, 0.134, 0.1691, 0.2571, 0.4543", \
-            "0.1558, 0.1675, 0.2027, 0.292, 0.4905", \
-            "0.2241, 0.2358, 0.271, 0.3603, 0.559", \
-            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754", \
-            "0.422, 0.4339, 0.4693, 0.5582, 0.756" \
+            "0.1224, 0.134, 0.1691, 0.2571, 0.4543, 0.7846", \
+            "0.1558, 0.1675, 0.2027, 0.292, 0.4905, 0.8191", \
+            "0.2241, 0.2358, 0.271, 0.3603, 0.559, 0.8877", \
+            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754, 1.004", \
+            "0.422, 0.4339, 0.4693, 0.5582, 0.756, 1.085" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01597, 0.02712, 0.06996, 0.188, 0.4551", \
-            "0.01598, 0.02715, 0.07003, 0.1881, 0.4555", \
-            "0.01605, 0.0272, 0.07009, 0.1884, 0.4554", \
-            "0.01652, 0.02755, 0.07024, 0.1882, 0.4555", \
-            "0.01723, 0.02811, 0.07041, 0.1884, 0.4554" \
+            "0.01597, 0.02712, 0.06996, 0.188, 0.4551, 0.9002", \
+            "0.01598, 0.02715, 0.07003, 0.1881, 0.4555, 0.9003", \
+            "0.01605, 0.0272, 0.07009, 0.1884, 0.4554, 0.9004", \
+            "0.01652, 0.02755, 0.07024, 0.1882, 0.4555, 0.9004", \
+            "0.01723, 0.02811, 0.07041, 0.1884, 0.4554, 0.9004" \
           );
         }
       }
@@ -244,48 +245,48 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09146, 0.1042, 0.1469, 0.2571, 0.5043", \
-            "0.1236, 0.1364, 0.1791, 0.2902, 0.5388", \
-            "0.1853, 0.1983, 0.2411, 0.3523, 0.6017", \
-            "0.2948, 0.3093, 0.3526, 0.4636, 0.712", \
-            "0.3713, 0.3879, 0.4322, 0.5432, 0.7914" \
+            "0.09146, 0.1042, 0.1469, 0.2571, 0.5043, 0.9173", \
+            "0.1236, 0.1364, 0.1791, 0.2902, 0.5388, 0.9516", \
+            "0.1853, 0.1983, 0.2411, 0.3523, 0.6017, 1.014", \
+            "0.2948, 0.3093, 0.3526, 0.4636, 0.712, 1.125", \
+            "0.3713, 0.3879, 0.4322, 0.5432, 0.7914, 1.204" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01745, 0.03219, 0.09112, 0.2508, 0.6104", \
-            "0.01748, 0.03223, 0.09122, 0.2511, 0.6107", \
-            "0.01887, 0.03308, 0.0914, 0.2511, 0.6105", \
-            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104", \
-            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108" \
+            "0.01745, 0.03219, 0.09112, 0.2508, 0.6104, 1.21", \
+            "0.01748, 0.03223, 0.09122, 0.2511, 0.6107, 1.21", \
+            "0.01887, 0.03308, 0.0914, 0.2511, 0.6105, 1.21", \
+            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104, 1.21", \
+            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108, 1.21" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08433, 0.09601, 0.131, 0.2189, 0.4158", \
-            "0.1168, 0.1285, 0.1636, 0.2525, 0.4505", \
-            "0.1769, 0.1887, 0.2241, 0.313, 0.5111", \
-            "0.2892, 0.3026, 0.3394, 0.4285, 0.6262", \
-            "0.3703, 0.3854, 0.4238, 0.5135, 0.7111" \
+            "0.08433, 0.09601, 0.131, 0.2189, 0.4158, 0.7448", \
+            "0.1168, 0.1285, 0.1636, 0.2525, 0.4505, 0.7791", \
+            "0.1769, 0.1887, 0.2241, 0.313, 0.5111, 0.8397", \
+            "0.2892, 0.3026, 0.3394, 0.4285, 0.6262, 0.9547", \
+            "0.3703, 0.3854, 0.4238, 0.5135, 0.7111, 1.04" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01585, 0.02701, 0.06995, 0.188, 0.4551", \
-            "0.01591, 0.02712, 0.07005, 0.1882, 0.4553", \
-            "0.01698, 0.02793, 0.0703, 0.1881, 0.4553", \
-            "0.02183, 0.032, 0.0727, 0.1888, 0.4554", \
-            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558" \
+            "0.01585, 0.02701, 0.06995, 0.188, 0.4551, 0.9003", \
+            "0.01591, 0.02712, 0.07005, 0.1882, 0.4553, 0.9004", \
+            "0.01698, 0.02793, 0.0703, 0.1881, 0.4553, 0.9003", \
+            "0.02183, 0.032, 0.0727, 0.1888, 0.4554, 0.9004", \
+            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558, 0.9005" \
           );
         }
       }
@@ -293,175 +294,175 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281", \
-            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679", \
-            "0.2175, 0.2303, 0.273, 0.3846, 0.6356", \
-            "0.3394, 0.3522, 0.395, 0.5063, 0.7561", \
-            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436" \
+            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281, 0.9429", \
+            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679, 0.9806", \
+            "0.2175, 0.2303, 0.273, 0.3846, 0.6356, 1.048", \
+            "0.3394, 0.3522, 0.395, 0.5063, 0.7561, 1.169", \
+            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436, 1.256" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105", \
-            "0.01757, 0.03231, 0.09122, 0.2511, 0.6107", \
-            "0.01887, 0.03308, 0.0914, 0.2511, 0.6107", \
-            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104", \
-            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108" \
+            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105, 1.21", \
+            "0.01757, 0.03231, 0.09122, 0.2511, 0.6107, 1.21", \
+            "0.01887, 0.03308, 0.0914, 0.2511, 0.6107, 1.21", \
+            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104, 1.21", \
+            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108, 1.21" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1224, 0.134, 0.1691, 0.2571, 0.4543", \
-            "0.1558, 0.1675, 0.2027, 0.292, 0.4905", \
-            "0.2241, 0.2358, 0.271, 0.3603, 0.559", \
-            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754", \
-            "0.422, 0.4339, 0.4693, 0.5582, 0.756" \
+            "0.1224, 0.134, 0.1691, 0.2571, 0.4543, 0.7846", \
+            "0.1558, 0.1675, 0.2027, 0.292, 0.4905, 0.8191", \
+            "0.2241, 0.2358, 0.271, 0.3603, 0.559, 0.8877", \
+            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754, 1.004", \
+            "0.422, 0.4339, 0.4693, 0.5582, 0.756, 1.085" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01597, 0.02712, 0.06996, 0.188, 0.4551", \
-            "0.01598, 0.02715, 0.07005, 0.1882, 0.4555", \
-            "0.01698, 0.02793, 0.0703, 0.1884, 0.4554", \
-            "0.02183, 0.032, 0.0727, 0.1888, 0.4555", \
-            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558" \
+            "0.01597, 0.02712, 0.06996, 0.188, 0.4551, 0.9003", \
+            "0.01598, 0.02715, 0.07005, 0.1882, 0.4555, 0.9004", \
+            "0.01698, 0.02793, 0.0703, 0.1884, 0.4554, 0.9004", \
+            "0.02183, 0.032, 0.0727, 0.1888, 0.4555, 0.9004", \
+            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558, 0.9005" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.00004695, 0.0001452, 0.0003818, 0.0005383, 0.0006169", \
-            "-0.0002492, -0.00007274, 0.0001921, 0.0001571, 0.0004237", \
-            "0.000376, 0.0004501, 0.0006331, 0.0008558, 0.001134", \
-            "0.004382, 0.004297, 0.004315, 0.004444, 0.004603", \
-            "0.01012, 0.009866, 0.009713, 0.009746, 0.009857" \
+            "-0.00004695, 0.0001452, 0.0003818, 0.0005383, 0.0006169, 0.0006583", \
+            "-0.0002492, -0.00007274, 0.0001921, 0.0001571, 0.0004237, 0.0004351", \
+            "0.000376, 0.0004501, 0.0006331, 0.0008558, 0.001134, 0.001182", \
+            "0.004382, 0.004297, 0.004315, 0.004444, 0.004603, 0.004692", \
+            "0.01012, 0.009866, 0.009713, 0.009746, 0.009857, 0.009952" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01478, 0.01504, 0.01528, 0.01533, 0.01428", \
-            "0.01465, 0.01486, 0.01503, 0.01497, 0.01472", \
-            "0.01519, 0.0153, 0.01554, 0.01574, 0.01597", \
-            "0.01902, 0.01897, 0.01903, 0.01922, 0.01936", \
-            "0.02474, 0.02449, 0.02437, 0.02447, 0.02462" \
+            "0.01478, 0.01504, 0.01528, 0.01533, 0.01428, 0.01469", \
+            "0.01465, 0.01486, 0.01503, 0.01497, 0.01472, 0.01488", \
+            "0.01519, 0.0153, 0.01554, 0.01574, 0.01597, 0.01595", \
+            "0.01902, 0.01897, 0.01903, 0.01922, 0.01936, 0.01941", \
+            "0.02474, 0.02449, 0.02437, 0.02447, 0.02462, 0.02467" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00241, 0.002622, 0.002881, 0.003025, 0.00325", \
-            "0.002295, 0.00246, 0.002747, 0.002675, 0.002905", \
-            "0.002948, 0.003025, 0.00321, 0.003426, 0.003712", \
-            "0.006972, 0.006888, 0.006906, 0.007037, 0.007192", \
-            "0.01272, 0.01246, 0.01231, 0.01234, 0.01245" \
+            "0.00241, 0.002622, 0.002881, 0.003025, 0.00325, 0.003137", \
+            "0.002295, 0.00246, 0.002747, 0.002675, 0.002905, 0.002917", \
+            "0.002948, 0.003025, 0.00321, 0.003426, 0.003712, 0.003756", \
+            "0.006972, 0.006888, 0.006906, 0.007037, 0.007192, 0.007283", \
+            "0.01272, 0.01246, 0.01231, 0.01234, 0.01245, 0.01255" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01216, 0.01217, 0.0126, 0.01268, 0.01286", \
-            "0.01199, 0.01219, 0.01243, 0.01235, 0.01215", \
-            "0.01255, 0.01266, 0.0129, 0.01309, 0.01334", \
-            "0.01641, 0.01634, 0.01642, 0.0166, 0.01674", \
-            "0.02213, 0.02188, 0.02176, 0.02186, 0.02201" \
+            "0.01216, 0.01217, 0.0126, 0.01268, 0.01286, 0.01195", \
+            "0.01199, 0.01219, 0.01243, 0.01235, 0.01215, 0.01223", \
+            "0.01255, 0.01266, 0.0129, 0.01309, 0.01334, 0.01331", \
+            "0.01641, 0.01634, 0.01642, 0.0166, 0.01674, 0.01679", \
+            "0.02213, 0.02188, 0.02176, 0.02186, 0.02201, 0.0221" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0024, 0.002615, 0.002844, 0.002975, 0.002856", \
-            "0.002088, 0.002291, 0.002575, 0.002971, 0.002777", \
-            "0.002305, 0.0025, 0.002757, 0.002786, 0.003325", \
-            "0.004734, 0.004907, 0.005158, 0.005256, 0.004795", \
-            "0.008682, 0.00884, 0.009094, 0.009303, 0.009463" \
+            "0.0024, 0.002615, 0.002844, 0.002975, 0.002856, 0.004054", \
+            "0.002088, 0.002291, 0.002575, 0.002971, 0.002777, 0.002779", \
+            "0.002305, 0.0025, 0.002757, 0.002786, 0.003325, 0.003342", \
+            "0.004734, 0.004907, 0.005158, 0.005256, 0.004795, 0.004797", \
+            "0.008682, 0.00884, 0.009094, 0.009303, 0.009463, 0.00946" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02258, 0.02276, 0.02301, 0.02303, 0.02238", \
-            "0.02228, 0.02252, 0.02255, 0.02288, 0.02238", \
-            "0.02259, 0.02279, 0.02305, 0.02313, 0.0237", \
-            "0.02503, 0.02527, 0.02553, 0.02562, 0.02586", \
-            "0.02901, 0.02919, 0.02947, 0.02951, 0.02947" \
+            "0.02258, 0.02276, 0.02301, 0.02303, 0.02238, 0.0235", \
+            "0.02228, 0.02252, 0.02255, 0.02288, 0.02238, 0.02213", \
+            "0.02259, 0.02279, 0.02305, 0.02313, 0.0237, 0.02365", \
+            "0.02503, 0.02527, 0.02553, 0.02562, 0.02586, 0.02591", \
+            "0.02901, 0.02919, 0.02947, 0.02951, 0.02947, 0.02932" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01146, 0.01161, 0.01195, 0.01195, 0.01095", \
-            "0.01098, 0.01118, 0.01198, 0.01123, 0.01488", \
-            "0.01123, 0.01139, 0.01164, 0.01173, 0.01193", \
-            "0.01407, 0.01415, 0.01439, 0.01454, 0.01476", \
-            "0.01855, 0.01862, 0.0188, 0.01897, 0.01908" \
+            "0.01146, 0.01161, 0.01195, 0.01195, 0.01095, 0.01135", \
+            "0.01098, 0.01118, 0.01198, 0.01123, 0.01488, 0.01154", \
+            "0.01123, 0.01139, 0.01164, 0.01173, 0.01193, 0.01193", \
+            "0.01407, 0.01415, 0.01439, 0.01454, 0.01476, 0.01479", \
+            "0.01855, 0.01862, 0.0188, 0.01897, 0.01908, 0.01906" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01048, 0.01075, 0.01094, 0.01102, 0.011", \
-            "0.009963, 0.01019, 0.01038, 0.01027, 0.01041", \
-            "0.01016, 0.01036, 0.01063, 0.01074, 0.01077", \
-            "0.01294, 0.01308, 0.01334, 0.01356, 0.01375", \
-            "0.01741, 0.01749, 0.01773, 0.01793, 0.01799" \
+            "0.01048, 0.01075, 0.01094, 0.01102, 0.011, 0.01068", \
+            "0.009963, 0.01019, 0.01038, 0.01027, 0.01041, 0.01042", \
+            "0.01016, 0.01036, 0.01063, 0.01074, 0.01077, 0.01078", \
+            "0.01294, 0.01308, 0.01334, 0.01356, 0.01375, 0.01378", \
+            "0.01741, 0.01749, 0.01773, 0.01793, 0.01799, 0.01803" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006931, 0.007112, 0.007398, 0.007462, 0.006905", \
-            "0.006534, 0.006733, 0.007276, 0.007102, 0.008829", \
-            "0.006766, 0.006944, 0.007199, 0.00726, 0.007627", \
-            "0.009399, 0.009527, 0.009773, 0.009896, 0.009779", \
-            "0.01362, 0.01373, 0.01395, 0.01414, 0.01427" \
+            "0.006931, 0.007112, 0.007398, 0.007462, 0.006905, 0.007703", \
+            "0.006534, 0.006733, 0.007276, 0.007102, 0.008829, 0.00716", \
+            "0.006766, 0.006944, 0.007199, 0.00726, 0.007627, 0.007637", \
+            "0.009399, 0.009527, 0.009773, 0.009896, 0.009779, 0.009792", \
+            "0.01362, 0.01373, 0.01395, 0.01414, 0.01427, 0.01426" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01653, 0.01676, 0.01698, 0.01703, 0.01669", \
-            "0.01612, 0.01635, 0.01646, 0.01657, 0.0164", \
-            "0.01637, 0.01658, 0.01684, 0.01693, 0.01723", \
-            "0.01898, 0.01917, 0.01944, 0.01959, 0.01981", \
-            "0.02321, 0.02334, 0.0236, 0.02372, 0.02373" \
+            "0.01653, 0.01676, 0.01698, 0.01703, 0.01669, 0.01709", \
+            "0.01612, 0.01635, 0.01646, 0.01657, 0.0164, 0.01627", \
+            "0.01637, 0.01658, 0.01684, 0.01693, 0.01723, 0.01721", \
+            "0.01898, 0.01917, 0.01944, 0.01959, 0.01981, 0.01985", \
+            "0.02321, 0.02334, 0.0236, 0.02372, 0.02373, 0.02367" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_mux2ti_1_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_mux2ti_1) {
     area : 18.144;
+    cell_footprint : "mux2ti";
     cell_leakage_power : 1004;
     leakage_power () {
       value : 732.4;
@@ -88,53 +89,53 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1774, 0.2037, 0.2778, 0.4536, 0.8433", \
-            "0.2068, 0.2331, 0.3073, 0.4831, 0.8726", \
-            "0.2997, 0.3259, 0.3997, 0.5759, 0.9657", \
-            "0.531, 0.568, 0.6522, 0.8303, 1.221", \
-            "0.7041, 0.7522, 0.8544, 1.037, 1.426" \
+            "0.1774, 0.2037, 0.2778, 0.4536, 0.8433, 1.491", \
+            "0.2068, 0.2331, 0.3073, 0.4831, 0.8726, 1.52", \
+            "0.2997, 0.3259, 0.3997, 0.5759, 0.9657, 1.613", \
+            "0.531, 0.568, 0.6522, 0.8303, 1.221, 1.868", \
+            "0.7041, 0.7522, 0.8544, 1.037, 1.426, 2.074" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05257, 0.07401, 0.1581, 0.3994, 0.9545", \
-            "0.05262, 0.07424, 0.1584, 0.3997, 0.9545", \
-            "0.05712, 0.07684, 0.1593, 0.3995, 0.9545", \
-            "0.1043, 0.1215, 0.1856, 0.4085, 0.9571", \
-            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
+            "0.05257, 0.07401, 0.1581, 0.3994, 0.9545, 1.881", \
+            "0.05262, 0.07424, 0.1584, 0.3997, 0.9545, 1.881", \
+            "0.05712, 0.07684, 0.1593, 0.3995, 0.9545, 1.881", \
+            "0.1043, 0.1215, 0.1856, 0.4085, 0.9571, 1.881", \
+            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619, 1.885" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2243, 0.255, 0.3293, 0.4886, 0.8223", \
-            "0.2515, 0.2805, 0.3546, 0.5136, 0.847", \
-            "0.3398, 0.3685, 0.4425, 0.6025, 0.9361", \
-            "0.5781, 0.6153, 0.6998, 0.8655, 1.203", \
-            "0.7515, 0.7979, 0.898, 1.074, 1.412" \
+            "0.2243, 0.255, 0.3293, 0.4886, 0.8223, 1.373", \
+            "0.2515, 0.2805, 0.3546, 0.5136, 0.847, 1.398", \
+            "0.3398, 0.3685, 0.4425, 0.6025, 0.9361, 1.487", \
+            "0.5781, 0.6153, 0.6998, 0.8655, 1.203, 1.753", \
+            "0.7515, 0.7979, 0.898, 1.074, 1.412, 1.966" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06105, 0.08289, 0.151, 0.3359, 0.7718", \
-            "0.0617, 0.08251, 0.1515, 0.3362, 0.7718", \
-            "0.06333, 0.08394, 0.1523, 0.3365, 0.7718", \
-            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
-            "0.1496, 0.1698, 0.2222, 0.3747, 0.7879" \
+            "0.06105, 0.08289, 0.151, 0.3359, 0.7718, 1.509", \
+            "0.0617, 0.08251, 0.1515, 0.3362, 0.7718, 1.509", \
+            "0.06333, 0.08394, 0.1523, 0.3365, 0.7718, 1.509", \
+            "0.1077, 0.1255, 0.1818, 0.353, 0.7778, 1.51", \
+            "0.1496, 0.1698, 0.2222, 0.3747, 0.7879, 1.518" \
           );
         }
       }
@@ -142,48 +143,48 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.177, 0.2032, 0.2773, 0.4531, 0.8427", \
-            "0.2062, 0.2325, 0.3065, 0.4824, 0.8719", \
-            "0.2994, 0.3255, 0.3993, 0.5755, 0.9653", \
-            "0.5308, 0.5678, 0.652, 0.8301, 1.221", \
-            "0.704, 0.7521, 0.8542, 1.036, 1.425" \
+            "0.177, 0.2032, 0.2773, 0.4531, 0.8427, 1.49", \
+            "0.2062, 0.2325, 0.3065, 0.4824, 0.8719, 1.519", \
+            "0.2994, 0.3255, 0.3993, 0.5755, 0.9653, 1.613", \
+            "0.5308, 0.5678, 0.652, 0.8301, 1.221, 1.868", \
+            "0.704, 0.7521, 0.8542, 1.036, 1.425, 2.074" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05246, 0.07392, 0.1581, 0.3993, 0.9544", \
-            "0.05254, 0.07415, 0.1584, 0.3996, 0.9545", \
-            "0.0571, 0.0768, 0.1593, 0.3994, 0.9545", \
-            "0.1043, 0.1216, 0.1856, 0.4085, 0.9571", \
-            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619" \
+            "0.05246, 0.07392, 0.1581, 0.3993, 0.9544, 1.881", \
+            "0.05254, 0.07415, 0.1584, 0.3996, 0.9545, 1.881", \
+            "0.0571, 0.0768, 0.1593, 0.3994, 0.9545, 1.881", \
+            "0.1043, 0.1216, 0.1856, 0.4085, 0.9571, 1.881", \
+            "0.1471, 0.1684, 0.2255, 0.4244, 0.9619, 1.885" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2242, 0.2549, 0.3292, 0.4883, 0.8219", \
-            "0.2517, 0.2807, 0.3549, 0.5136, 0.847", \
-            "0.34, 0.3687, 0.4427, 0.6025, 0.9362", \
-            "0.5782, 0.6155, 0.7, 0.8656, 1.203", \
-            "0.7517, 0.7982, 0.8982, 1.074, 1.412" \
+            "0.2242, 0.2549, 0.3292, 0.4883, 0.8219, 1.373", \
+            "0.2517, 0.2807, 0.3549, 0.5136, 0.847, 1.398", \
+            "0.34, 0.3687, 0.4427, 0.6025, 0.9362, 1.487", \
+            "0.5782, 0.6155, 0.7, 0.8656, 1.203, 1.753", \
+            "0.7517, 0.7982, 0.8982, 1.074, 1.412, 1.966" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06114, 0.08295, 0.1511, 0.3359, 0.7719", \
-            "0.06178, 0.08256, 0.1516, 0.3362, 0.7718", \
-            "0.06337, 0.08397, 0.1523, 0.3365, 0.7718", \
-            "0.1077, 0.1255, 0.1818, 0.353, 0.7778", \
-            "0.1496, 0.1698, 0.2221, 0.3747, 0.7879" \
+            "0.06114, 0.08295, 0.1511, 0.3359, 0.7719, 1.509", \
+            "0.06178, 0.08256, 0.1516, 0.3362, 0.7718, 1.509", \
+            "0.06337, 0.08397, 0.1523, 0.3365, 0.7718, 1.509", \
+            "0.1077, 0.1255, 0.1818, 0.353, 0.7778, 1.51", \
+            "0.1496, 0.1698, 0.2221, 0.3747, 0.7879, 1.518" \
           );
         }
       }
@@ -193,48 +194,48 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1793, 0.2055, 0.2796, 0.4553, 0.845", \
-            "0.2107, 0.237, 0.3111, 0.487, 0.8764", \
-            "0.2987, 0.325, 0.3989, 0.5753, 0.9649", \
-            "0.5298, 0.5644, 0.6476, 0.8264, 1.217", \
-            "0.714, 0.7583, 0.8561, 1.039, 1.429" \
+            "0.1793, 0.2055, 0.2796, 0.4553, 0.845, 1.492", \
+            "0.2107, 0.237, 0.3111, 0.487, 0.8764, 1.524", \
+            "0.2987, 0.325, 0.3989, 0.5753, 0.9649, 1.613", \
+            "0.5298, 0.5644, 0.6476, 0.8264, 1.217, 1.864", \
+            "0.714, 0.7583, 0.8561, 1.039, 1.429, 2.077" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0472, 0.06991, 0.1563, 0.3992, 0.9544", \
-            "0.04727, 0.06991, 0.1566, 0.3996, 0.9545", \
-            "0.049, 0.07118, 0.1568, 0.3994, 0.9544", \
-            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
-            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
+            "0.0472, 0.06991, 0.1563, 0.3992, 0.9544, 1.881", \
+            "0.04727, 0.06991, 0.1566, 0.3996, 0.9545, 1.881", \
+            "0.049, 0.07118, 0.1568, 0.3994, 0.9544, 1.881", \
+            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565, 1.881", \
+            "0.1078, 0.1304, 0.1993, 0.416, 0.9607, 1.884" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2252, 0.2566, 0.3304, 0.4865, 0.8194", \
-            "0.2557, 0.2848, 0.3593, 0.5158, 0.8487", \
-            "0.3347, 0.3637, 0.4381, 0.5952, 0.9284", \
-            "0.5478, 0.5837, 0.6682, 0.8315, 1.167", \
-            "0.7142, 0.7579, 0.8555, 1.027, 1.363" \
+            "0.2252, 0.2566, 0.3304, 0.4865, 0.8194, 1.37", \
+            "0.2557, 0.2848, 0.3593, 0.5158, 0.8487, 1.4", \
+            "0.3347, 0.3637, 0.4381, 0.5952, 0.9284, 1.479", \
+            "0.5478, 0.5837, 0.6682, 0.8315, 1.167, 1.718", \
+            "0.7142, 0.7579, 0.8555, 1.027, 1.363, 1.916" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05571, 0.07622, 0.1454, 0.3331, 0.7716", \
-            "0.05581, 0.07636, 0.1457, 0.3333, 0.7715", \
-            "0.05636, 0.07692, 0.1461, 0.3334, 0.7716", \
-            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
-            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
+            "0.05571, 0.07622, 0.1454, 0.3331, 0.7716, 1.509", \
+            "0.05581, 0.07636, 0.1457, 0.3333, 0.7715, 1.509", \
+            "0.05636, 0.07692, 0.1461, 0.3334, 0.7716, 1.509", \
+            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762, 1.511", \
+            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838, 1.516" \
           );
         }
       }
@@ -244,48 +245,48 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
-            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
-            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
-            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
-            "0.7339, 0.7611, 0.8361, 1.013, 1.403" \
+            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316, 1.579", \
+            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653, 1.613", \
+            "0.3918, 0.4182, 0.4927, 0.6699, 1.06, 1.708", \
+            "0.5891, 0.6157, 0.6901, 0.8669, 1.257, 1.904", \
+            "0.7339, 0.7611, 0.8361, 1.013, 1.403, 2.05" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
-            "0.04763, 0.07036, 0.1567, 0.3997, 0.9543", \
-            "0.0477, 0.07038, 0.1568, 0.3995, 0.9545", \
-            "0.04912, 0.07152, 0.157, 0.399, 0.9541", \
-            "0.05174, 0.07366, 0.1582, 0.3998, 0.9537" \
+            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544, 1.881", \
+            "0.04763, 0.07036, 0.1567, 0.3997, 0.9543, 1.881", \
+            "0.0477, 0.07038, 0.1568, 0.3995, 0.9545, 1.881", \
+            "0.04912, 0.07152, 0.157, 0.399, 0.9541, 1.881", \
+            "0.05174, 0.07366, 0.1582, 0.3998, 0.9537, 1.88" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
-            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
-            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
-            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
-            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
+            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893, 1.44", \
+            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234, 1.474", \
+            "0.4213, 0.4503, 0.5248, 0.6816, 1.014, 1.565", \
+            "0.6184, 0.6473, 0.7215, 0.8779, 1.21, 1.761", \
+            "0.7726, 0.8019, 0.8765, 1.033, 1.366, 1.916" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05582, 0.07635, 0.1455, 0.3331, 0.7715", \
-            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
-            "0.05595, 0.07651, 0.1459, 0.3336, 0.7718", \
-            "0.05632, 0.07676, 0.1458, 0.3324, 0.771", \
-            "0.05797, 0.07832, 0.147, 0.3335, 0.7706" \
+            "0.05582, 0.07635, 0.1455, 0.3331, 0.7715, 1.509", \
+            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716, 1.509", \
+            "0.05595, 0.07651, 0.1459, 0.3336, 0.7718, 1.509", \
+            "0.05632, 0.07676, 0.1458, 0.3324, 0.771, 1.509", \
+            "0.05797, 0.07832, 0.147, 0.3335, 0.7706, 1.508" \
           );
         }
       }
@@ -293,175 +294,175 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316", \
-            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653", \
-            "0.3918, 0.4182, 0.4927, 0.6699, 1.06", \
-            "0.5891, 0.6157, 0.6901, 0.8669, 1.257", \
-            "0.7339, 0.7611, 0.8561, 1.039, 1.429" \
+            "0.2643, 0.2916, 0.3651, 0.5412, 0.9316, 1.579", \
+            "0.2973, 0.3237, 0.3982, 0.5754, 0.9653, 1.613", \
+            "0.3918, 0.4182, 0.4927, 0.6699, 1.06, 1.708", \
+            "0.5891, 0.6157, 0.6901, 0.8669, 1.257, 1.904", \
+            "0.7339, 0.7611, 0.8561, 1.039, 1.429, 2.077" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544", \
-            "0.04763, 0.07036, 0.1567, 0.3997, 0.9545", \
-            "0.049, 0.07118, 0.1568, 0.3995, 0.9545", \
-            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565", \
-            "0.1078, 0.1304, 0.1993, 0.416, 0.9607" \
+            "0.04752, 0.07021, 0.1565, 0.3992, 0.9544, 1.881", \
+            "0.04763, 0.07036, 0.1567, 0.3997, 0.9545, 1.881", \
+            "0.049, 0.07118, 0.1568, 0.3995, 0.9545, 1.881", \
+            "0.07682, 0.09727, 0.1733, 0.4054, 0.9565, 1.881", \
+            "0.1078, 0.1304, 0.1993, 0.416, 0.9607, 1.884" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893", \
-            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234", \
-            "0.4213, 0.4503, 0.5248, 0.6816, 1.014", \
-            "0.6184, 0.6473, 0.7215, 0.8779, 1.21", \
-            "0.7726, 0.8019, 0.8765, 1.033, 1.366" \
+            "0.2962, 0.3251, 0.3992, 0.5553, 0.8893, 1.44", \
+            "0.3301, 0.3591, 0.4337, 0.5908, 0.9234, 1.474", \
+            "0.4213, 0.4503, 0.5248, 0.6816, 1.014, 1.565", \
+            "0.6184, 0.6473, 0.7215, 0.8779, 1.21, 1.761", \
+            "0.7726, 0.8019, 0.8765, 1.033, 1.366, 1.916" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05582, 0.07635, 0.1455, 0.3331, 0.7716", \
-            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716", \
-            "0.05636, 0.07692, 0.1461, 0.3336, 0.7718", \
-            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762", \
-            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838" \
+            "0.05582, 0.07635, 0.1455, 0.3331, 0.7716, 1.509", \
+            "0.05596, 0.07654, 0.1458, 0.3337, 0.7716, 1.509", \
+            "0.05636, 0.07692, 0.1461, 0.3336, 0.7718, 1.509", \
+            "0.08236, 0.1023, 0.1665, 0.3454, 0.7762, 1.511", \
+            "0.1119, 0.1332, 0.1939, 0.3616, 0.7838, 1.516" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005274, 0.00583, 0.006127, 0.006352, 0.006471", \
-            "0.005401, 0.005564, 0.005866, 0.006041, 0.006125", \
-            "0.005192, 0.005295, 0.005524, 0.005757, 0.005906", \
-            "0.005877, 0.00586, 0.005953, 0.006138, 0.006321", \
-            "0.007345, 0.007217, 0.007184, 0.007294, 0.007456" \
+            "0.005274, 0.00583, 0.006127, 0.006352, 0.006471, 0.0065", \
+            "0.005401, 0.005564, 0.005866, 0.006041, 0.006125, 0.006157", \
+            "0.005192, 0.005295, 0.005524, 0.005757, 0.005906, 0.005971", \
+            "0.005877, 0.00586, 0.005953, 0.006138, 0.006321, 0.006434", \
+            "0.007345, 0.007217, 0.007184, 0.007294, 0.007456, 0.007578" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008858, 0.01263, 0.01293, 0.01316, 0.01323", \
-            "0.01212, 0.01231, 0.01264, 0.01284, 0.01296", \
-            "0.01198, 0.0121, 0.01237, 0.0126, 0.01276", \
-            "0.01275, 0.01271, 0.0128, 0.01303, 0.01322", \
-            "0.01422, 0.01405, 0.01399, 0.01411, 0.0143" \
+            "0.008858, 0.01263, 0.01293, 0.01316, 0.01323, 0.0132", \
+            "0.01212, 0.01231, 0.01264, 0.01284, 0.01296, 0.01295", \
+            "0.01198, 0.0121, 0.01237, 0.0126, 0.01276, 0.01272", \
+            "0.01275, 0.01271, 0.0128, 0.01303, 0.01322, 0.01331", \
+            "0.01422, 0.01405, 0.01399, 0.01411, 0.0143, 0.01442" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0051, 0.005565, 0.005869, 0.006089, 0.006196", \
-            "0.005148, 0.005308, 0.005605, 0.005777, 0.005855", \
-            "0.004935, 0.005036, 0.005261, 0.005488, 0.00563", \
-            "0.005614, 0.005597, 0.005686, 0.005867, 0.006044", \
-            "0.007076, 0.006947, 0.006913, 0.00702, 0.007177" \
+            "0.0051, 0.005565, 0.005869, 0.006089, 0.006196, 0.006221", \
+            "0.005148, 0.005308, 0.005605, 0.005777, 0.005855, 0.005881", \
+            "0.004935, 0.005036, 0.005261, 0.005488, 0.00563, 0.005689", \
+            "0.005614, 0.005597, 0.005686, 0.005867, 0.006044, 0.006152", \
+            "0.007076, 0.006947, 0.006913, 0.00702, 0.007177, 0.007295" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008977, 0.01289, 0.0132, 0.01342, 0.01348", \
-            "0.01239, 0.01258, 0.01292, 0.0131, 0.01321", \
-            "0.01227, 0.01238, 0.01265, 0.01288, 0.01304", \
-            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351", \
-            "0.0145, 0.01433, 0.01427, 0.0144, 0.01459" \
+            "0.008977, 0.01289, 0.0132, 0.01342, 0.01348, 0.01354", \
+            "0.01239, 0.01258, 0.01292, 0.0131, 0.01321, 0.01323", \
+            "0.01227, 0.01238, 0.01265, 0.01288, 0.01304, 0.01298", \
+            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351, 0.01361", \
+            "0.0145, 0.01433, 0.01427, 0.0144, 0.01459, 0.01471" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005897, 0.006394, 0.006688, 0.006913, 0.007017", \
-            "0.005504, 0.005698, 0.005978, 0.006053, 0.006138", \
-            "0.005126, 0.005246, 0.005499, 0.005778, 0.005912", \
-            "0.006162, 0.006184, 0.006317, 0.006536, 0.006722", \
-            "0.008677, 0.008616, 0.008646, 0.008798, 0.008975" \
+            "0.005897, 0.006394, 0.006688, 0.006913, 0.007017, 0.00705", \
+            "0.005504, 0.005698, 0.005978, 0.006053, 0.006138, 0.00617", \
+            "0.005126, 0.005246, 0.005499, 0.005778, 0.005912, 0.005968", \
+            "0.006162, 0.006184, 0.006317, 0.006536, 0.006722, 0.006827", \
+            "0.008677, 0.008616, 0.008646, 0.008798, 0.008975, 0.009097" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01941, 0.02324, 0.02332, 0.02362, 0.02242", \
-            "0.02213, 0.02229, 0.0227, 0.02293, 0.0232", \
-            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228", \
-            "0.02296, 0.02297, 0.02315, 0.02343, 0.02365", \
-            "0.02547, 0.02538, 0.02541, 0.02561, 0.02583" \
+            "0.01941, 0.02324, 0.02332, 0.02362, 0.02242, 0.02355", \
+            "0.02213, 0.02229, 0.0227, 0.02293, 0.0232, 0.02291", \
+            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228, 0.02286", \
+            "0.02296, 0.02297, 0.02315, 0.02343, 0.02365, 0.02363", \
+            "0.02547, 0.02538, 0.02541, 0.02561, 0.02583, 0.02588" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0188, 0.01912, 0.01933, 0.01982, 0.01933", \
-            "0.01832, 0.01861, 0.01889, 0.01816, 0.02038", \
-            "0.01822, 0.01839, 0.01876, 0.01911, 0.01906", \
-            "0.01886, 0.019, 0.01927, 0.01953, 0.01967", \
-            "0.02024, 0.02036, 0.02059, 0.02084, 0.02101" \
+            "0.0188, 0.01912, 0.01933, 0.01982, 0.01933, 0.01987", \
+            "0.01832, 0.01861, 0.01889, 0.01816, 0.02038, 0.01927", \
+            "0.01822, 0.01839, 0.01876, 0.01911, 0.01906, 0.01915", \
+            "0.01886, 0.019, 0.01927, 0.01953, 0.01967, 0.01975", \
+            "0.02024, 0.02036, 0.02059, 0.02084, 0.02101, 0.02102" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01115, 0.0115, 0.01178, 0.01203, 0.01229", \
-            "0.01069, 0.01086, 0.01122, 0.01137, 0.01148", \
-            "0.01035, 0.01051, 0.01085, 0.01104, 0.01116", \
-            "0.01097, 0.01111, 0.01141, 0.01167, 0.0118", \
-            "0.0124, 0.0125, 0.01278, 0.01304, 0.01319" \
+            "0.01115, 0.0115, 0.01178, 0.01203, 0.01229, 0.01233", \
+            "0.01069, 0.01086, 0.01122, 0.01137, 0.01148, 0.01152", \
+            "0.01035, 0.01051, 0.01085, 0.01104, 0.01116, 0.01121", \
+            "0.01097, 0.01111, 0.01141, 0.01167, 0.0118, 0.01186", \
+            "0.0124, 0.0125, 0.01278, 0.01304, 0.01319, 0.01325" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01235, 0.01276, 0.01301, 0.01336, 0.01318", \
-            "0.01191, 0.01215, 0.01243, 0.0121, 0.01326", \
-            "0.01167, 0.01182, 0.01213, 0.01244, 0.01248", \
-            "0.01251, 0.01259, 0.0128, 0.01304, 0.0132", \
-            "0.01446, 0.01449, 0.01462, 0.01482, 0.01499" \
+            "0.01235, 0.01276, 0.01301, 0.01336, 0.01318, 0.01346", \
+            "0.01191, 0.01215, 0.01243, 0.0121, 0.01326, 0.01272", \
+            "0.01167, 0.01182, 0.01213, 0.01244, 0.01248, 0.01256", \
+            "0.01251, 0.01259, 0.0128, 0.01304, 0.0132, 0.01329", \
+            "0.01446, 0.01449, 0.01462, 0.01482, 0.01499, 0.01506" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01528, 0.01737, 0.01755, 0.01782, 0.01736", \
-            "0.01641, 0.01657, 0.01696, 0.01715, 0.01734", \
-            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698", \
-            "0.01697, 0.01704, 0.01728, 0.01755, 0.01772", \
-            "0.01894, 0.01894, 0.0191, 0.01933, 0.01951" \
+            "0.01528, 0.01737, 0.01755, 0.01782, 0.01736, 0.01794", \
+            "0.01641, 0.01657, 0.01696, 0.01715, 0.01734, 0.01722", \
+            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698, 0.01703", \
+            "0.01697, 0.01704, 0.01728, 0.01755, 0.01772, 0.01774", \
+            "0.01894, 0.01894, 0.0191, 0.01933, 0.01951, 0.01956" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_mux2ti_2_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_mux2ti_2) {
     area : 21.7728;
+    cell_footprint : "mux2ti";
     cell_leakage_power : 441.9;
     leakage_power () {
       value : 638.4;
@@ -88,53 +89,53 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.002;
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08682, 0.1002, 0.1341, 0.2071, 0.365", \
-            "0.1146, 0.1279, 0.1617, 0.235, 0.3929", \
-            "0.1816, 0.1969, 0.2328, 0.3068, 0.465", \
-            "0.3075, 0.3282, 0.3761, 0.4553, 0.613", \
-            "0.4007, 0.4246, 0.4834, 0.5748, 0.7353" \
+            "0.08682, 0.1002, 0.1341, 0.2071, 0.365, 0.6275", \
+            "0.1146, 0.1279, 0.1617, 0.235, 0.3929, 0.6552", \
+            "0.1816, 0.1969, 0.2328, 0.3068, 0.465, 0.7272", \
+            "0.3075, 0.3282, 0.3761, 0.4553, 0.613, 0.875", \
+            "0.4007, 0.4246, 0.4834, 0.5748, 0.7353, 0.9976" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02547, 0.03563, 0.07023, 0.1677, 0.3964", \
-            "0.02552, 0.03577, 0.07047, 0.1679, 0.3968", \
-            "0.03671, 0.04596, 0.07692, 0.1703, 0.3966", \
-            "0.06629, 0.07662, 0.1071, 0.186, 0.4023", \
-            "0.09247, 0.1038, 0.1397, 0.213, 0.4146" \
+            "0.02547, 0.03563, 0.07023, 0.1677, 0.3964, 0.7804", \
+            "0.02552, 0.03577, 0.07047, 0.1679, 0.3968, 0.7804", \
+            "0.03671, 0.04596, 0.07692, 0.1703, 0.3966, 0.7805", \
+            "0.06629, 0.07662, 0.1071, 0.186, 0.4023, 0.7832", \
+            "0.09247, 0.1038, 0.1397, 0.213, 0.4146, 0.7885" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1102, 0.1244, 0.1587, 0.2255, 0.3603", \
-            "0.135, 0.1492, 0.1835, 0.2503, 0.3851", \
-            "0.2038, 0.2191, 0.2552, 0.3227, 0.458", \
-            "0.3351, 0.3549, 0.4008, 0.4755, 0.6133", \
-            "0.4348, 0.4575, 0.5125, 0.599, 0.743" \
+            "0.1102, 0.1244, 0.1587, 0.2255, 0.3603, 0.5801", \
+            "0.135, 0.1492, 0.1835, 0.2503, 0.3851, 0.605", \
+            "0.2038, 0.2191, 0.2552, 0.3227, 0.458, 0.6778", \
+            "0.3351, 0.3549, 0.4008, 0.4755, 0.6133, 0.8338", \
+            "0.4348, 0.4575, 0.5125, 0.599, 0.743, 0.9641" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02972, 0.03969, 0.06928, 0.1448, 0.3223", \
-            "0.02981, 0.03971, 0.06961, 0.1453, 0.3227", \
-            "0.03916, 0.0481, 0.07584, 0.148, 0.3234", \
-            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326", \
-            "0.09465, 0.105, 0.1355, 0.1954, 0.3482" \
+            "0.02972, 0.03969, 0.06928, 0.1448, 0.3223, 0.6258", \
+            "0.02981, 0.03971, 0.06961, 0.1453, 0.3227, 0.6258", \
+            "0.03916, 0.0481, 0.07584, 0.148, 0.3234, 0.6258", \
+            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326, 0.6309", \
+            "0.09465, 0.105, 0.1355, 0.1954, 0.3482, 0.6375" \
           );
         }
       }
@@ -142,48 +143,48 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08669, 0.1001, 0.1339, 0.2069, 0.3648", \
-            "0.1145, 0.1278, 0.1615, 0.2348, 0.3927", \
-            "0.1816, 0.1969, 0.2328, 0.3067, 0.4649", \
-            "0.3074, 0.3281, 0.376, 0.4552, 0.6129", \
-            "0.4007, 0.4246, 0.4833, 0.5748, 0.7352" \
+            "0.08669, 0.1001, 0.1339, 0.2069, 0.3648, 0.6273", \
+            "0.1145, 0.1278, 0.1615, 0.2348, 0.3927, 0.655", \
+            "0.1816, 0.1969, 0.2328, 0.3067, 0.4649, 0.7271", \
+            "0.3074, 0.3281, 0.376, 0.4552, 0.6129, 0.8749", \
+            "0.4007, 0.4246, 0.4833, 0.5748, 0.7352, 0.9975" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02543, 0.03559, 0.0702, 0.1677, 0.3964", \
-            "0.0255, 0.03574, 0.07045, 0.1679, 0.3968", \
-            "0.03671, 0.04596, 0.07693, 0.1703, 0.3966", \
-            "0.0663, 0.07664, 0.1071, 0.186, 0.4023", \
-            "0.09253, 0.1038, 0.1397, 0.213, 0.4146" \
+            "0.02543, 0.03559, 0.0702, 0.1677, 0.3964, 0.7804", \
+            "0.0255, 0.03574, 0.07045, 0.1679, 0.3968, 0.7804", \
+            "0.03671, 0.04596, 0.07693, 0.1703, 0.3966, 0.7805", \
+            "0.0663, 0.07664, 0.1071, 0.186, 0.4023, 0.7832", \
+            "0.09253, 0.1038, 0.1397, 0.213, 0.4146, 0.7885" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1102, 0.1244, 0.1588, 0.2254, 0.3602", \
-            "0.1351, 0.1493, 0.1836, 0.2503, 0.3851", \
-            "0.2039, 0.2192, 0.2553, 0.3228, 0.458", \
-            "0.3352, 0.355, 0.4009, 0.4755, 0.6134", \
-            "0.4349, 0.4576, 0.5125, 0.599, 0.7431" \
+            "0.1102, 0.1244, 0.1588, 0.2254, 0.3602, 0.58", \
+            "0.1351, 0.1493, 0.1836, 0.2503, 0.3851, 0.605", \
+            "0.2039, 0.2192, 0.2553, 0.3228, 0.458, 0.6779", \
+            "0.3352, 0.355, 0.4009, 0.4755, 0.6134, 0.8338", \
+            "0.4349, 0.4576, 0.5125, 0.599, 0.7431, 0.9641" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02975, 0.03973, 0.0693, 0.1448, 0.3223", \
-            "0.02984, 0.03972, 0.06962, 0.1453, 0.3227", \
-            "0.03916, 0.04812, 0.07575, 0.148, 0.3234", \
-            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326", \
-            "0.09467, 0.105, 0.1355, 0.1954, 0.3482" \
+            "0.02975, 0.03973, 0.0693, 0.1448, 0.3223, 0.6257", \
+            "0.02984, 0.03972, 0.06962, 0.1453, 0.3227, 0.6258", \
+            "0.03916, 0.04812, 0.07575, 0.148, 0.3234, 0.6258", \
+            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326, 0.6309", \
+            "0.09467, 0.105, 0.1355, 0.1954, 0.3482, 0.6375" \
           );
         }
       }
@@ -193,48 +194,48 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08766, 0.101, 0.1348, 0.208, 0.3658", \
-            "0.1123, 0.1257, 0.1595, 0.2327, 0.391", \
-            "0.1691, 0.184, 0.2199, 0.294, 0.4526", \
-            "0.2868, 0.3064, 0.352, 0.4314, 0.5902", \
-            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078" \
+            "0.08766, 0.101, 0.1348, 0.208, 0.3658, 0.6283", \
+            "0.1123, 0.1257, 0.1595, 0.2327, 0.391, 0.6532", \
+            "0.1691, 0.184, 0.2199, 0.294, 0.4526, 0.7147", \
+            "0.2868, 0.3064, 0.352, 0.4314, 0.5902, 0.8522", \
+            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078, 0.9708" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02363, 0.03387, 0.069, 0.1673, 0.3964", \
-            "0.02366, 0.03401, 0.0692, 0.1675, 0.3968", \
-            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967", \
-            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012", \
-            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108" \
+            "0.02363, 0.03387, 0.069, 0.1673, 0.3964, 0.7804", \
+            "0.02366, 0.03401, 0.0692, 0.1675, 0.3968, 0.7804", \
+            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967, 0.7806", \
+            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012, 0.7829", \
+            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108, 0.7878" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.111, 0.1254, 0.1596, 0.2258, 0.3603", \
-            "0.1324, 0.1466, 0.181, 0.2475, 0.382", \
-            "0.1856, 0.2009, 0.2371, 0.305, 0.4397", \
-            "0.2982, 0.3171, 0.3614, 0.4362, 0.5735", \
-            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852" \
+            "0.111, 0.1254, 0.1596, 0.2258, 0.3603, 0.58", \
+            "0.1324, 0.1466, 0.181, 0.2475, 0.382, 0.6019", \
+            "0.1856, 0.2009, 0.2371, 0.305, 0.4397, 0.6597", \
+            "0.2982, 0.3171, 0.3614, 0.4362, 0.5735, 0.7938", \
+            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852, 0.9072" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02807, 0.03761, 0.06696, 0.1431, 0.3217", \
-            "0.02809, 0.03768, 0.06713, 0.1434, 0.3222", \
-            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225", \
-            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308", \
-            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434" \
+            "0.02807, 0.03761, 0.06696, 0.1431, 0.3217, 0.6256", \
+            "0.02809, 0.03768, 0.06713, 0.1434, 0.3222, 0.6257", \
+            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225, 0.6257", \
+            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308, 0.6301", \
+            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434, 0.6369" \
           );
         }
       }
@@ -244,48 +245,48 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994", \
-            "0.1497, 0.1631, 0.197, 0.2705, 0.4286", \
-            "0.1956, 0.2091, 0.243, 0.3164, 0.4757", \
-            "0.2772, 0.291, 0.3252, 0.3988, 0.5575", \
-            "0.3346, 0.349, 0.3842, 0.4579, 0.6167" \
+            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994, 0.6632", \
+            "0.1497, 0.1631, 0.197, 0.2705, 0.4286, 0.6908", \
+            "0.1956, 0.2091, 0.243, 0.3164, 0.4757, 0.7379", \
+            "0.2772, 0.291, 0.3252, 0.3988, 0.5575, 0.8196", \
+            "0.3346, 0.349, 0.3842, 0.4579, 0.6167, 0.8788" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02372, 0.034, 0.06909, 0.1674, 0.3964", \
-            "0.02379, 0.03407, 0.06924, 0.1676, 0.3966", \
-            "0.02399, 0.03427, 0.06924, 0.1674, 0.3967", \
-            "0.02559, 0.03576, 0.07028, 0.1679, 0.3965", \
-            "0.0282, 0.03833, 0.07207, 0.1686, 0.3969" \
+            "0.02372, 0.034, 0.06909, 0.1674, 0.3964, 0.7805", \
+            "0.02379, 0.03407, 0.06924, 0.1676, 0.3966, 0.7804", \
+            "0.02399, 0.03427, 0.06924, 0.1674, 0.3967, 0.7805", \
+            "0.02559, 0.03576, 0.07028, 0.1679, 0.3965, 0.7802", \
+            "0.0282, 0.03833, 0.07207, 0.1686, 0.3969, 0.7804" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882", \
-            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173", \
-            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636", \
-            "0.3023, 0.3166, 0.3511, 0.4178, 0.5523", \
-            "0.371, 0.3858, 0.421, 0.4881, 0.6228" \
+            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882, 0.6088", \
+            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173, 0.6371", \
+            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636, 0.6835", \
+            "0.3023, 0.3166, 0.3511, 0.4178, 0.5523, 0.772", \
+            "0.371, 0.3858, 0.421, 0.4881, 0.6228, 0.8426" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217", \
-            "0.02815, 0.03775, 0.06723, 0.1432, 0.3221", \
-            "0.02811, 0.03762, 0.06707, 0.1433, 0.3221", \
-            "0.02904, 0.03851, 0.06783, 0.1436, 0.3216", \
-            "0.03129, 0.04065, 0.06949, 0.1446, 0.3223" \
+            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217, 0.6255", \
+            "0.02815, 0.03775, 0.06723, 0.1432, 0.3221, 0.6256", \
+            "0.02811, 0.03762, 0.06707, 0.1433, 0.3221, 0.6256", \
+            "0.02904, 0.03851, 0.06783, 0.1436, 0.3216, 0.625", \
+            "0.03129, 0.04065, 0.06949, 0.1446, 0.3223, 0.6255" \
           );
         }
       }
@@ -293,175 +294,175 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994", \
-            "0.1497, 0.1631, 0.197, 0.2705, 0.4286", \
-            "0.1956, 0.2091, 0.243, 0.3164, 0.4757", \
-            "0.2868, 0.3064, 0.352, 0.4314, 0.5902", \
-            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078" \
+            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994, 0.6632", \
+            "0.1497, 0.1631, 0.197, 0.2705, 0.4286, 0.6908", \
+            "0.1956, 0.2091, 0.243, 0.3164, 0.4757, 0.7379", \
+            "0.2868, 0.3064, 0.352, 0.4314, 0.5902, 0.8522", \
+            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078, 0.9708" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02372, 0.034, 0.06909, 0.1674, 0.3964", \
-            "0.02379, 0.03407, 0.06924, 0.1676, 0.3968", \
-            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967", \
-            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012", \
-            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108" \
+            "0.02372, 0.034, 0.06909, 0.1674, 0.3964, 0.7805", \
+            "0.02379, 0.03407, 0.06924, 0.1676, 0.3968, 0.7804", \
+            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967, 0.7806", \
+            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012, 0.7829", \
+            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108, 0.7878" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882", \
-            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173", \
-            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636", \
-            "0.3023, 0.3171, 0.3614, 0.4362, 0.5735", \
-            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852" \
+            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882, 0.6088", \
+            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173, 0.6371", \
+            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636, 0.6835", \
+            "0.3023, 0.3171, 0.3614, 0.4362, 0.5735, 0.7938", \
+            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852, 0.9072" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217", \
-            "0.02815, 0.03775, 0.06723, 0.1434, 0.3222", \
-            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225", \
-            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308", \
-            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434" \
+            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217, 0.6256", \
+            "0.02815, 0.03775, 0.06723, 0.1434, 0.3222, 0.6257", \
+            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225, 0.6257", \
+            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308, 0.6301", \
+            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434, 0.6369" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01404, 0.0141, 0.0147, 0.01524, 0.0156", \
-            "0.01372, 0.01366, 0.01406, 0.01468, 0.01487", \
-            "0.01571, 0.01498, 0.01475, 0.01505, 0.0156", \
-            "0.0266, 0.02432, 0.02229, 0.02153, 0.02149", \
-            "0.04153, 0.03827, 0.03433, 0.03242, 0.03167" \
+            "0.01404, 0.0141, 0.0147, 0.01524, 0.0156, 0.01559", \
+            "0.01372, 0.01366, 0.01406, 0.01468, 0.01487, 0.01498", \
+            "0.01571, 0.01498, 0.01475, 0.01505, 0.0156, 0.01582", \
+            "0.0266, 0.02432, 0.02229, 0.02153, 0.02149, 0.02161", \
+            "0.04153, 0.03827, 0.03433, 0.03242, 0.03167, 0.03151" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02507, 0.02502, 0.02544, 0.02606, 0.02629", \
-            "0.02492, 0.02455, 0.02494, 0.02555, 0.02581", \
-            "0.02716, 0.02611, 0.02578, 0.02615, 0.02659", \
-            "0.03853, 0.03596, 0.03349, 0.03282, 0.03289", \
-            "0.05343, 0.05002, 0.04547, 0.04359, 0.04305" \
+            "0.02507, 0.02502, 0.02544, 0.02606, 0.02629, 0.02664", \
+            "0.02492, 0.02455, 0.02494, 0.02555, 0.02581, 0.02515", \
+            "0.02716, 0.02611, 0.02578, 0.02615, 0.02659, 0.02669", \
+            "0.03853, 0.03596, 0.03349, 0.03282, 0.03289, 0.03302", \
+            "0.05343, 0.05002, 0.04547, 0.04359, 0.04305, 0.043" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01364, 0.01368, 0.01427, 0.01483, 0.01519", \
-            "0.01331, 0.01326, 0.01365, 0.01426, 0.01446", \
-            "0.01529, 0.01457, 0.01433, 0.01463, 0.01517", \
-            "0.02618, 0.0239, 0.02187, 0.0211, 0.02106", \
-            "0.04111, 0.03784, 0.0339, 0.03199, 0.03124" \
+            "0.01364, 0.01368, 0.01427, 0.01483, 0.01519, 0.01519", \
+            "0.01331, 0.01326, 0.01365, 0.01426, 0.01446, 0.01457", \
+            "0.01529, 0.01457, 0.01433, 0.01463, 0.01517, 0.01539", \
+            "0.02618, 0.0239, 0.02187, 0.0211, 0.02106, 0.02118", \
+            "0.04111, 0.03784, 0.0339, 0.03199, 0.03124, 0.03107" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02548, 0.02545, 0.0259, 0.02648, 0.02695", \
-            "0.02535, 0.02496, 0.02537, 0.02598, 0.02627", \
-            "0.02759, 0.02654, 0.02621, 0.02659, 0.02706", \
-            "0.03898, 0.0364, 0.03393, 0.03326, 0.03333", \
-            "0.05385, 0.05046, 0.04591, 0.04403, 0.0435" \
+            "0.02548, 0.02545, 0.0259, 0.02648, 0.02695, 0.02706", \
+            "0.02535, 0.02496, 0.02537, 0.02598, 0.02627, 0.02556", \
+            "0.02759, 0.02654, 0.02621, 0.02659, 0.02706, 0.02714", \
+            "0.03898, 0.0364, 0.03393, 0.03326, 0.03333, 0.03347", \
+            "0.05385, 0.05046, 0.04591, 0.04403, 0.0435, 0.04344" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01413, 0.01423, 0.01478, 0.01539, 0.01565", \
-            "0.01338, 0.01334, 0.01386, 0.01444, 0.0144", \
-            "0.01591, 0.01543, 0.01542, 0.01584, 0.0164", \
-            "0.03364, 0.03185, 0.03047, 0.03008, 0.03017", \
-            "0.05968, 0.05689, 0.05401, 0.05274, 0.05239" \
+            "0.01413, 0.01423, 0.01478, 0.01539, 0.01565, 0.0159", \
+            "0.01338, 0.01334, 0.01386, 0.01444, 0.0144, 0.0145", \
+            "0.01591, 0.01543, 0.01542, 0.01584, 0.0164, 0.01661", \
+            "0.03364, 0.03185, 0.03047, 0.03008, 0.03017, 0.03036", \
+            "0.05968, 0.05689, 0.05401, 0.05274, 0.05239, 0.05239" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04102, 0.0409, 0.0414, 0.04185, 0.04295", \
-            "0.04048, 0.0401, 0.04061, 0.04128, 0.04163", \
-            "0.04343, 0.04261, 0.04251, 0.0431, 0.04344", \
-            "0.06168, 0.0596, 0.05799, 0.05776, 0.05801", \
-            "0.08775, 0.08478, 0.08154, 0.08041, 0.08027" \
+            "0.04102, 0.0409, 0.0414, 0.04185, 0.04295, 0.03919", \
+            "0.04048, 0.0401, 0.04061, 0.04128, 0.04163, 0.04044", \
+            "0.04343, 0.04261, 0.04251, 0.0431, 0.04344, 0.04357", \
+            "0.06168, 0.0596, 0.05799, 0.05776, 0.05801, 0.05823", \
+            "0.08775, 0.08478, 0.08154, 0.08041, 0.08027, 0.08039" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03413, 0.03455, 0.03444, 0.03557, 0.03822", \
-            "0.03408, 0.03404, 0.03462, 0.03523, 0.0371", \
-            "0.03556, 0.03546, 0.036, 0.03663, 0.03701", \
-            "0.04445, 0.04428, 0.04458, 0.04516, 0.04543", \
-            "0.05764, 0.05728, 0.05738, 0.05787, 0.05837" \
+            "0.03413, 0.03455, 0.03444, 0.03557, 0.03822, 0.02802", \
+            "0.03408, 0.03404, 0.03462, 0.03523, 0.0371, 0.03742", \
+            "0.03556, 0.03546, 0.036, 0.03663, 0.03701, 0.03714", \
+            "0.04445, 0.04428, 0.04458, 0.04516, 0.04543, 0.04562", \
+            "0.05764, 0.05728, 0.05738, 0.05787, 0.05837, 0.05855" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02222, 0.02244, 0.02271, 0.02356, 0.0239", \
-            "0.02202, 0.02169, 0.02214, 0.02269, 0.02296", \
-            "0.02315, 0.0228, 0.02326, 0.0239, 0.02414", \
-            "0.03166, 0.03119, 0.03148, 0.0321, 0.03251", \
-            "0.04468, 0.04404, 0.04412, 0.04468, 0.04511" \
+            "0.02222, 0.02244, 0.02271, 0.02356, 0.0239, 0.02423", \
+            "0.02202, 0.02169, 0.02214, 0.02269, 0.02296, 0.02309", \
+            "0.02315, 0.0228, 0.02326, 0.0239, 0.02414, 0.02428", \
+            "0.03166, 0.03119, 0.03148, 0.0321, 0.03251, 0.03267", \
+            "0.04468, 0.04404, 0.04412, 0.04468, 0.04511, 0.04531" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02413, 0.02439, 0.02461, 0.02548, 0.02693", \
-            "0.02373, 0.02369, 0.02424, 0.02484, 0.02575", \
-            "0.02574, 0.02545, 0.02571, 0.02623, 0.0267", \
-            "0.03905, 0.03806, 0.03752, 0.03762, 0.0378", \
-            "0.05866, 0.05708, 0.0557, 0.0553, 0.05538" \
+            "0.02413, 0.02439, 0.02461, 0.02548, 0.02693, 0.02196", \
+            "0.02373, 0.02369, 0.02424, 0.02484, 0.02575, 0.02596", \
+            "0.02574, 0.02545, 0.02571, 0.02623, 0.0267, 0.02688", \
+            "0.03905, 0.03806, 0.03752, 0.03762, 0.0378, 0.03799", \
+            "0.05866, 0.05708, 0.0557, 0.0553, 0.05538, 0.05547" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03162, 0.03167, 0.03206, 0.03271, 0.03343", \
-            "0.03125, 0.03089, 0.03138, 0.03198, 0.03229", \
-            "0.03329, 0.03271, 0.03288, 0.0335, 0.03379", \
-            "0.04667, 0.0454, 0.04474, 0.04493, 0.04526", \
-            "0.06622, 0.06441, 0.06283, 0.06255, 0.06269" \
+            "0.03162, 0.03167, 0.03206, 0.03271, 0.03343, 0.03171", \
+            "0.03125, 0.03089, 0.03138, 0.03198, 0.03229, 0.03176", \
+            "0.03329, 0.03271, 0.03288, 0.0335, 0.03379, 0.03392", \
+            "0.04667, 0.0454, 0.04474, 0.04493, 0.04526, 0.04545", \
+            "0.06622, 0.06441, 0.06283, 0.06255, 0.06269, 0.06285" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_mux2ti_4_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_mux2ti_4) {
     area : 27.216;
+    cell_footprint : "mux2ti";
     cell_leakage_power : 671.8;
     leakage_power () {
       value : 947.1;
@@ -88,53 +89,53 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.004;
-      max_capacitance : 0.6;
+      max_capacitance : 1.2;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1141, 0.1299, 0.1683, 0.2448, 0.4035", \
-            "0.142, 0.1578, 0.1962, 0.2728, 0.4319", \
-            "0.2207, 0.2374, 0.2771, 0.3539, 0.513", \
-            "0.3815, 0.4027, 0.4548, 0.5393, 0.698", \
-            "0.5036, 0.5273, 0.5893, 0.6878, 0.8497" \
+            "0.1141, 0.1299, 0.1683, 0.2448, 0.4035, 0.6663", \
+            "0.142, 0.1578, 0.1962, 0.2728, 0.4319, 0.6943", \
+            "0.2207, 0.2374, 0.2771, 0.3539, 0.513, 0.7753", \
+            "0.3815, 0.4027, 0.4548, 0.5393, 0.698, 0.9596", \
+            "0.5036, 0.5273, 0.5893, 0.6878, 0.8497, 1.11" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03461, 0.0456, 0.0807, 0.1759, 0.4019", \
-            "0.03469, 0.04573, 0.08098, 0.1762, 0.402", \
-            "0.04387, 0.0537, 0.0859, 0.1778, 0.4025", \
-            "0.08097, 0.09076, 0.1227, 0.1997, 0.4102", \
-            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254" \
+            "0.03461, 0.0456, 0.0807, 0.1759, 0.4019, 0.7853", \
+            "0.03469, 0.04573, 0.08098, 0.1762, 0.402, 0.7854", \
+            "0.04387, 0.0537, 0.0859, 0.1778, 0.4025, 0.7854", \
+            "0.08097, 0.09076, 0.1227, 0.1997, 0.4102, 0.788", \
+            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254, 0.7939" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1495, 0.1665, 0.2066, 0.279, 0.4174", \
-            "0.1747, 0.1913, 0.2313, 0.3039, 0.4424", \
-            "0.2531, 0.27, 0.3103, 0.383, 0.5215", \
-            "0.4231, 0.4435, 0.4938, 0.575, 0.7165", \
-            "0.5529, 0.5754, 0.6339, 0.7269, 0.8748" \
+            "0.1495, 0.1665, 0.2066, 0.279, 0.4174, 0.6386", \
+            "0.1747, 0.1913, 0.2313, 0.3039, 0.4424, 0.6634", \
+            "0.2531, 0.27, 0.3103, 0.383, 0.5215, 0.7426", \
+            "0.4231, 0.4435, 0.4938, 0.575, 0.7165, 0.9377", \
+            "0.5529, 0.5754, 0.6339, 0.7269, 0.8748, 1.096" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04292, 0.05349, 0.08467, 0.1599, 0.334", \
-            "0.04306, 0.05344, 0.08492, 0.1604, 0.3346", \
-            "0.04916, 0.0585, 0.08787, 0.1617, 0.3348", \
-            "0.08751, 0.09619, 0.1243, 0.1875, 0.348", \
-            "0.1214, 0.1301, 0.1602, 0.2204, 0.367" \
+            "0.04292, 0.05349, 0.08467, 0.1599, 0.334, 0.6348", \
+            "0.04306, 0.05344, 0.08492, 0.1604, 0.3346, 0.6348", \
+            "0.04916, 0.0585, 0.08787, 0.1617, 0.3348, 0.6348", \
+            "0.08751, 0.09619, 0.1243, 0.1875, 0.348, 0.641", \
+            "0.1214, 0.1301, 0.1602, 0.2204, 0.367, 0.6495" \
           );
         }
       }
@@ -142,48 +143,48 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.114, 0.1297, 0.1681, 0.2445, 0.4033", \
-            "0.1418, 0.1576, 0.196, 0.2726, 0.4316", \
-            "0.2206, 0.2373, 0.277, 0.3538, 0.5129", \
-            "0.3814, 0.4026, 0.4547, 0.5393, 0.6979", \
-            "0.5036, 0.5272, 0.5893, 0.6878, 0.8496" \
+            "0.114, 0.1297, 0.1681, 0.2445, 0.4033, 0.6661", \
+            "0.1418, 0.1576, 0.196, 0.2726, 0.4316, 0.694", \
+            "0.2206, 0.2373, 0.277, 0.3538, 0.5129, 0.7752", \
+            "0.3814, 0.4026, 0.4547, 0.5393, 0.6979, 0.9595", \
+            "0.5036, 0.5272, 0.5893, 0.6878, 0.8496, 1.11" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03458, 0.04556, 0.08067, 0.1759, 0.4019", \
-            "0.0346, 0.04571, 0.08095, 0.1762, 0.402", \
-            "0.04388, 0.0537, 0.08588, 0.1778, 0.4024", \
-            "0.08099, 0.09077, 0.1227, 0.1997, 0.4102", \
-            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254" \
+            "0.03458, 0.04556, 0.08067, 0.1759, 0.4019, 0.7853", \
+            "0.0346, 0.04571, 0.08095, 0.1762, 0.402, 0.7854", \
+            "0.04388, 0.0537, 0.08588, 0.1778, 0.4024, 0.7854", \
+            "0.08099, 0.09077, 0.1227, 0.1997, 0.4102, 0.788", \
+            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254, 0.7939" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1495, 0.1665, 0.2066, 0.2791, 0.4173", \
-            "0.1748, 0.1914, 0.2314, 0.304, 0.4424", \
-            "0.2532, 0.27, 0.3104, 0.3831, 0.5215", \
-            "0.4232, 0.4436, 0.4939, 0.5751, 0.7165", \
-            "0.5529, 0.5754, 0.6339, 0.727, 0.8749" \
+            "0.1495, 0.1665, 0.2066, 0.2791, 0.4173, 0.6385", \
+            "0.1748, 0.1914, 0.2314, 0.304, 0.4424, 0.6634", \
+            "0.2532, 0.27, 0.3104, 0.3831, 0.5215, 0.7426", \
+            "0.4232, 0.4436, 0.4939, 0.5751, 0.7165, 0.9378", \
+            "0.5529, 0.5754, 0.6339, 0.727, 0.8749, 1.096" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04293, 0.05351, 0.08469, 0.1599, 0.334", \
-            "0.04307, 0.05345, 0.08493, 0.1604, 0.3346", \
-            "0.04918, 0.05848, 0.08784, 0.1617, 0.3348", \
-            "0.08748, 0.09619, 0.1243, 0.1875, 0.348", \
-            "0.1213, 0.1301, 0.1601, 0.2204, 0.367" \
+            "0.04293, 0.05351, 0.08469, 0.1599, 0.334, 0.6348", \
+            "0.04307, 0.05345, 0.08493, 0.1604, 0.3346, 0.6348", \
+            "0.04918, 0.05848, 0.08784, 0.1617, 0.3348, 0.6348", \
+            "0.08748, 0.09619, 0.1243, 0.1875, 0.348, 0.641", \
+            "0.1213, 0.1301, 0.1601, 0.2204, 0.367, 0.6495" \
           );
         }
       }
@@ -193,48 +194,48 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1147, 0.1305, 0.1689, 0.2452, 0.4042", \
-            "0.1397, 0.1554, 0.1938, 0.2705, 0.4299", \
-            "0.2054, 0.222, 0.2617, 0.3389, 0.4981", \
-            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662", \
-            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096" \
+            "0.1147, 0.1305, 0.1689, 0.2452, 0.4042, 0.667", \
+            "0.1397, 0.1554, 0.1938, 0.2705, 0.4299, 0.6923", \
+            "0.2054, 0.222, 0.2617, 0.3389, 0.4981, 0.7606", \
+            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662, 0.9281", \
+            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096, 1.071" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03297, 0.04406, 0.07938, 0.1752, 0.4018", \
-            "0.03305, 0.04416, 0.07944, 0.1755, 0.4018", \
-            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023", \
-            "0.06645, 0.0769, 0.1095, 0.193, 0.4087", \
-            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203" \
+            "0.03297, 0.04406, 0.07938, 0.1752, 0.4018, 0.7853", \
+            "0.03305, 0.04416, 0.07944, 0.1755, 0.4018, 0.7854", \
+            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023, 0.7852", \
+            "0.06645, 0.0769, 0.1095, 0.193, 0.4087, 0.7877", \
+            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203, 0.7932" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.15, 0.1672, 0.2071, 0.2796, 0.417", \
-            "0.172, 0.1886, 0.2288, 0.3015, 0.4394", \
-            "0.2328, 0.2498, 0.2907, 0.3638, 0.5018", \
-            "0.3748, 0.3945, 0.4429, 0.524, 0.6656", \
-            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027" \
+            "0.15, 0.1672, 0.2071, 0.2796, 0.417, 0.6382", \
+            "0.172, 0.1886, 0.2288, 0.3015, 0.4394, 0.6602", \
+            "0.2328, 0.2498, 0.2907, 0.3638, 0.5018, 0.7227", \
+            "0.3748, 0.3945, 0.4429, 0.524, 0.6656, 0.8868", \
+            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027, 1.025" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04167, 0.05179, 0.08259, 0.1578, 0.333", \
-            "0.04174, 0.0518, 0.0828, 0.1582, 0.3335", \
-            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336", \
-            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445", \
-            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601" \
+            "0.04167, 0.05179, 0.08259, 0.1578, 0.333, 0.6346", \
+            "0.04174, 0.0518, 0.0828, 0.1582, 0.3335, 0.6346", \
+            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336, 0.6346", \
+            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445, 0.6398", \
+            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601, 0.6481" \
           );
         }
       }
@@ -244,48 +245,48 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1442, 0.1636, 0.2018, 0.2784, 0.438", \
-            "0.1767, 0.1925, 0.231, 0.3077, 0.4669", \
-            "0.223, 0.2388, 0.2773, 0.3542, 0.5143", \
-            "0.306, 0.3219, 0.3606, 0.4375, 0.5971", \
-            "0.3661, 0.3824, 0.4217, 0.4988, 0.6584" \
+            "0.1442, 0.1636, 0.2018, 0.2784, 0.438, 0.7016", \
+            "0.1767, 0.1925, 0.231, 0.3077, 0.4669, 0.7284", \
+            "0.223, 0.2388, 0.2773, 0.3542, 0.5143, 0.7768", \
+            "0.306, 0.3219, 0.3606, 0.4375, 0.5971, 0.8594", \
+            "0.3661, 0.3824, 0.4217, 0.4988, 0.6584, 0.9207" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018", \
-            "0.03315, 0.0442, 0.07958, 0.1753, 0.402", \
-            "0.03326, 0.04434, 0.07954, 0.1754, 0.402", \
-            "0.03428, 0.04529, 0.08044, 0.1757, 0.4018", \
-            "0.03656, 0.04743, 0.08199, 0.1764, 0.4022" \
+            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018, 0.7853", \
+            "0.03315, 0.0442, 0.07958, 0.1753, 0.402, 0.7853", \
+            "0.03326, 0.04434, 0.07954, 0.1754, 0.402, 0.7853", \
+            "0.03428, 0.04529, 0.08044, 0.1757, 0.4018, 0.7849", \
+            "0.03656, 0.04743, 0.08199, 0.1764, 0.4022, 0.7852" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448", \
-            "0.2066, 0.2232, 0.2634, 0.336, 0.4744", \
-            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208", \
-            "0.3421, 0.3588, 0.399, 0.4718, 0.6097", \
-            "0.4129, 0.4297, 0.4702, 0.5433, 0.6814" \
+            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448, 0.6665", \
+            "0.2066, 0.2232, 0.2634, 0.336, 0.4744, 0.6951", \
+            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208, 0.7416", \
+            "0.3421, 0.3588, 0.399, 0.4718, 0.6097, 0.8303", \
+            "0.4129, 0.4297, 0.4702, 0.5433, 0.6814, 0.9021" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04172, 0.05182, 0.08264, 0.1579, 0.333", \
-            "0.04176, 0.05193, 0.08285, 0.1581, 0.3335", \
-            "0.04163, 0.05177, 0.08271, 0.1584, 0.3334", \
-            "0.04217, 0.05229, 0.08314, 0.1584, 0.3328", \
-            "0.04367, 0.05365, 0.0843, 0.1591, 0.3337" \
+            "0.04172, 0.05182, 0.08264, 0.1579, 0.333, 0.6345", \
+            "0.04176, 0.05193, 0.08285, 0.1581, 0.3335, 0.6345", \
+            "0.04163, 0.05177, 0.08271, 0.1584, 0.3334, 0.6345", \
+            "0.04217, 0.05229, 0.08314, 0.1584, 0.3328, 0.634", \
+            "0.04367, 0.05365, 0.0843, 0.1591, 0.3337, 0.6344" \
           );
         }
       }
@@ -293,175 +294,175 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1442, 0.1636, 0.2018, 0.2784, 0.438", \
-            "0.1767, 0.1925, 0.231, 0.3077, 0.4669", \
-            "0.223, 0.2388, 0.2773, 0.3542, 0.5143", \
-            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662", \
-            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096" \
+            "0.1442, 0.1636, 0.2018, 0.2784, 0.438, 0.7016", \
+            "0.1767, 0.1925, 0.231, 0.3077, 0.4669, 0.7284", \
+            "0.223, 0.2388, 0.2773, 0.3542, 0.5143, 0.7768", \
+            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662, 0.9281", \
+            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096, 1.071" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018", \
-            "0.03315, 0.0442, 0.07958, 0.1755, 0.402", \
-            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023", \
-            "0.06645, 0.0769, 0.1095, 0.193, 0.4087", \
-            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203" \
+            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018, 0.7853", \
+            "0.03315, 0.0442, 0.07958, 0.1755, 0.402, 0.7854", \
+            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023, 0.7853", \
+            "0.06645, 0.0769, 0.1095, 0.193, 0.4087, 0.7877", \
+            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203, 0.7932" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448", \
-            "0.2066, 0.2232, 0.2634, 0.336, 0.4744", \
-            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208", \
-            "0.3748, 0.3945, 0.4429, 0.524, 0.6656", \
-            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027" \
+            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448, 0.6665", \
+            "0.2066, 0.2232, 0.2634, 0.336, 0.4744, 0.6951", \
+            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208, 0.7416", \
+            "0.3748, 0.3945, 0.4429, 0.524, 0.6656, 0.8868", \
+            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027, 1.025" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04172, 0.05182, 0.08264, 0.1579, 0.333", \
-            "0.04176, 0.05193, 0.08285, 0.1582, 0.3335", \
-            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336", \
-            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445", \
-            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601" \
+            "0.04172, 0.05182, 0.08264, 0.1579, 0.333, 0.6346", \
+            "0.04176, 0.05193, 0.08285, 0.1582, 0.3335, 0.6346", \
+            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336, 0.6346", \
+            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445, 0.6398", \
+            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601, 0.6481" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02794, 0.02699, 0.02716, 0.02801, 0.02871", \
-            "0.02799, 0.0266, 0.02656, 0.0275, 0.02791", \
-            "0.03142, 0.02884, 0.02748, 0.02764, 0.02824", \
-            "0.04985, 0.04358, 0.03716, 0.0346, 0.03394", \
-            "0.07219, 0.06401, 0.05245, 0.04688, 0.04446" \
+            "0.02794, 0.02699, 0.02716, 0.02801, 0.02871, 0.02883", \
+            "0.02799, 0.0266, 0.02656, 0.0275, 0.02791, 0.02816", \
+            "0.03142, 0.02884, 0.02748, 0.02764, 0.02824, 0.0286", \
+            "0.04985, 0.04358, 0.03716, 0.0346, 0.03394, 0.03393", \
+            "0.07219, 0.06401, 0.05245, 0.04688, 0.04446, 0.04369" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03677, 0.03853, 0.03756, 0.03834, 0.03868", \
-            "0.04072, 0.03802, 0.03711, 0.03785, 0.03828", \
-            "0.04371, 0.04017, 0.03799, 0.03813, 0.03865", \
-            "0.06322, 0.0564, 0.04811, 0.04531, 0.04479", \
-            "0.08537, 0.07708, 0.06358, 0.05733, 0.05522" \
+            "0.03677, 0.03853, 0.03756, 0.03834, 0.03868, 0.03823", \
+            "0.04072, 0.03802, 0.03711, 0.03785, 0.03828, 0.03828", \
+            "0.04371, 0.04017, 0.03799, 0.03813, 0.03865, 0.03874", \
+            "0.06322, 0.0564, 0.04811, 0.04531, 0.04479, 0.04478", \
+            "0.08537, 0.07708, 0.06358, 0.05733, 0.05522, 0.05465" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02757, 0.02658, 0.02675, 0.02761, 0.02831", \
-            "0.02759, 0.0262, 0.02618, 0.02709, 0.02751", \
-            "0.03102, 0.02844, 0.02708, 0.02723, 0.02784", \
-            "0.04944, 0.04317, 0.03675, 0.03419, 0.03352", \
-            "0.07178, 0.0636, 0.05204, 0.04646, 0.04404" \
+            "0.02757, 0.02658, 0.02675, 0.02761, 0.02831, 0.02844", \
+            "0.02759, 0.0262, 0.02618, 0.02709, 0.02751, 0.02776", \
+            "0.03102, 0.02844, 0.02708, 0.02723, 0.02784, 0.02819", \
+            "0.04944, 0.04317, 0.03675, 0.03419, 0.03352, 0.03351", \
+            "0.07178, 0.0636, 0.05204, 0.04646, 0.04404, 0.04327" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03706, 0.03895, 0.03798, 0.03872, 0.03907", \
-            "0.04116, 0.03842, 0.03753, 0.03826, 0.03869", \
-            "0.04412, 0.04058, 0.0384, 0.03855, 0.03906", \
-            "0.06363, 0.05682, 0.04853, 0.04574, 0.04521", \
-            "0.0858, 0.0775, 0.06401, 0.05776, 0.05565" \
+            "0.03706, 0.03895, 0.03798, 0.03872, 0.03907, 0.03874", \
+            "0.04116, 0.03842, 0.03753, 0.03826, 0.03869, 0.03867", \
+            "0.04412, 0.04058, 0.0384, 0.03855, 0.03906, 0.03916", \
+            "0.06363, 0.05682, 0.04853, 0.04574, 0.04521, 0.04521", \
+            "0.0858, 0.0775, 0.06401, 0.05776, 0.05565, 0.05508" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02796, 0.02704, 0.0269, 0.02806, 0.02868", \
-            "0.02761, 0.02624, 0.02626, 0.02728, 0.02738", \
-            "0.03112, 0.02893, 0.02803, 0.02844, 0.02929", \
-            "0.05435, 0.04904, 0.04438, 0.04275, 0.04246", \
-            "0.08658, 0.07921, 0.07031, 0.06637, 0.06486" \
+            "0.02796, 0.02704, 0.0269, 0.02806, 0.02868, 0.02923", \
+            "0.02761, 0.02624, 0.02626, 0.02728, 0.02738, 0.02763", \
+            "0.03112, 0.02893, 0.02803, 0.02844, 0.02929, 0.02964", \
+            "0.05435, 0.04904, 0.04438, 0.04275, 0.04246, 0.04266", \
+            "0.08658, 0.07921, 0.07031, 0.06637, 0.06486, 0.06451" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0528, 0.05425, 0.0528, 0.0541, 0.05504", \
-            "0.05618, 0.05352, 0.05266, 0.05353, 0.05379", \
-            "0.0599, 0.05645, 0.05466, 0.05506, 0.05563", \
-            "0.08345, 0.07756, 0.07144, 0.06978, 0.06976", \
-            "0.1153, 0.1078, 0.09736, 0.09323, 0.09208" \
+            "0.0528, 0.05425, 0.0528, 0.0541, 0.05504, 0.0507", \
+            "0.05618, 0.05352, 0.05266, 0.05353, 0.05379, 0.05379", \
+            "0.0599, 0.05645, 0.05466, 0.05506, 0.05563, 0.05572", \
+            "0.08345, 0.07756, 0.07144, 0.06978, 0.06976, 0.06999", \
+            "0.1153, 0.1078, 0.09736, 0.09323, 0.09208, 0.09193" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04339, 0.0473, 0.04579, 0.04804, 0.04907", \
-            "0.04806, 0.04684, 0.047, 0.04789, 0.04795", \
-            "0.04973, 0.04836, 0.04842, 0.04937, 0.04972", \
-            "0.05882, 0.05723, 0.05705, 0.05782, 0.05858", \
-            "0.07236, 0.07046, 0.06984, 0.07045, 0.07115" \
+            "0.04339, 0.0473, 0.04579, 0.04804, 0.04907, 0.05742", \
+            "0.04806, 0.04684, 0.047, 0.04789, 0.04795, 0.04975", \
+            "0.04973, 0.04836, 0.04842, 0.04937, 0.04972, 0.05006", \
+            "0.05882, 0.05723, 0.05705, 0.05782, 0.05858, 0.05887", \
+            "0.07236, 0.07046, 0.06984, 0.07045, 0.07115, 0.07166" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03169, 0.03566, 0.03433, 0.0356, 0.03618", \
-            "0.03766, 0.03493, 0.03416, 0.03485, 0.03538", \
-            "0.03893, 0.03613, 0.03527, 0.03605, 0.03643", \
-            "0.04748, 0.04458, 0.0435, 0.04422, 0.04486", \
-            "0.0607, 0.05758, 0.05616, 0.05673, 0.05741" \
+            "0.03169, 0.03566, 0.03433, 0.0356, 0.03618, 0.03665", \
+            "0.03766, 0.03493, 0.03416, 0.03485, 0.03538, 0.03562", \
+            "0.03893, 0.03613, 0.03527, 0.03605, 0.03643, 0.0367", \
+            "0.04748, 0.04458, 0.0435, 0.04422, 0.04486, 0.04517", \
+            "0.0607, 0.05758, 0.05616, 0.05673, 0.05741, 0.05776" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03567, 0.03717, 0.03634, 0.03805, 0.03887", \
-            "0.03783, 0.03654, 0.03663, 0.03759, 0.03766", \
-            "0.04043, 0.03865, 0.03823, 0.03891, 0.03951", \
-            "0.05658, 0.05314, 0.05072, 0.05028, 0.05052", \
-            "0.07947, 0.07483, 0.07007, 0.06841, 0.06801" \
+            "0.03567, 0.03717, 0.03634, 0.03805, 0.03887, 0.04332", \
+            "0.03783, 0.03654, 0.03663, 0.03759, 0.03766, 0.03869", \
+            "0.04043, 0.03865, 0.03823, 0.03891, 0.03951, 0.03985", \
+            "0.05658, 0.05314, 0.05072, 0.05028, 0.05052, 0.05077", \
+            "0.07947, 0.07483, 0.07007, 0.06841, 0.06801, 0.06808" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04224, 0.04496, 0.04357, 0.04485, 0.04561", \
-            "0.04692, 0.04423, 0.04341, 0.04419, 0.04459", \
-            "0.04942, 0.04629, 0.04496, 0.04556, 0.04603", \
-            "0.06547, 0.06107, 0.05747, 0.057, 0.05731", \
-            "0.08801, 0.0827, 0.07676, 0.07498, 0.07474" \
+            "0.04224, 0.04496, 0.04357, 0.04485, 0.04561, 0.04368", \
+            "0.04692, 0.04423, 0.04341, 0.04419, 0.04459, 0.0447", \
+            "0.04942, 0.04629, 0.04496, 0.04556, 0.04603, 0.04621", \
+            "0.06547, 0.06107, 0.05747, 0.057, 0.05731, 0.05758", \
+            "0.08801, 0.0827, 0.07676, 0.07498, 0.07474, 0.07485" \
           );
         }
       }

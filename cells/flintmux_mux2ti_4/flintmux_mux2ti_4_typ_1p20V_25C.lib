@@ -37,20 +37,21 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_mux2ti_4_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_mux2ti_4) {
     area : 27.216;
+    cell_footprint : "mux2ti";
     cell_leakage_power : 367.3;
     leakage_power () {
       value : 441.2;
@@ -88,53 +89,53 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.004;
-      max_capacitance : 0.6;
+      max_capacitance : 1.2;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1647, 0.1886, 0.2455, 0.3627, 0.6124", \
-            "0.1945, 0.2184, 0.2754, 0.3927, 0.6423", \
-            "0.2863, 0.3102, 0.367, 0.4844, 0.7341", \
-            "0.5134, 0.5462, 0.6183, 0.7407, 0.9895", \
-            "0.686, 0.7242, 0.8131, 0.9483, 1.196" \
+            "0.1647, 0.1886, 0.2455, 0.3627, 0.6124, 1.026", \
+            "0.1945, 0.2184, 0.2754, 0.3927, 0.6423, 1.056", \
+            "0.2863, 0.3102, 0.367, 0.4844, 0.7341, 1.148", \
+            "0.5134, 0.5462, 0.6183, 0.7407, 0.9895, 1.402", \
+            "0.686, 0.7242, 0.8131, 0.9483, 1.196, 1.607" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05031, 0.06645, 0.1194, 0.2692, 0.6242", \
-            "0.05041, 0.06659, 0.1198, 0.2696, 0.6243", \
-            "0.05416, 0.069, 0.1208, 0.2699, 0.6242", \
-            "0.1018, 0.1167, 0.1594, 0.2874, 0.6289", \
-            "0.1453, 0.1608, 0.2071, 0.3178, 0.6393" \
+            "0.05031, 0.06645, 0.1194, 0.2692, 0.6242, 1.223", \
+            "0.05041, 0.06659, 0.1198, 0.2696, 0.6243, 1.223", \
+            "0.05416, 0.069, 0.1208, 0.2699, 0.6242, 1.223", \
+            "0.1018, 0.1167, 0.1594, 0.2874, 0.6289, 1.224", \
+            "0.1453, 0.1608, 0.2071, 0.3178, 0.6393, 1.229" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2248, 0.2579, 0.3187, 0.4276, 0.6354", \
-            "0.2573, 0.2838, 0.3446, 0.4535, 0.6613", \
-            "0.3428, 0.3693, 0.4299, 0.5393, 0.7474", \
-            "0.5892, 0.6212, 0.6928, 0.8085, 1.019", \
-            "0.7738, 0.8103, 0.8957, 1.024, 1.239" \
+            "0.2248, 0.2579, 0.3187, 0.4276, 0.6354, 0.9672", \
+            "0.2573, 0.2838, 0.3446, 0.4535, 0.6613, 0.9928", \
+            "0.3428, 0.3693, 0.4299, 0.5393, 0.7474, 1.079", \
+            "0.5892, 0.6212, 0.6928, 0.8085, 1.019, 1.35", \
+            "0.7738, 0.8103, 0.8957, 1.024, 1.239, 1.57" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06586, 0.08233, 0.1274, 0.2372, 0.4912", \
-            "0.0663, 0.08214, 0.1275, 0.2378, 0.4915", \
-            "0.06659, 0.08257, 0.1281, 0.2379, 0.4913", \
-            "0.113, 0.1262, 0.1645, 0.2602, 0.5019", \
-            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
+            "0.06586, 0.08233, 0.1274, 0.2372, 0.4912, 0.9301", \
+            "0.0663, 0.08214, 0.1275, 0.2378, 0.4915, 0.9301", \
+            "0.06659, 0.08257, 0.1281, 0.2379, 0.4913, 0.9301", \
+            "0.113, 0.1262, 0.1645, 0.2602, 0.5019, 0.9336", \
+            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207, 0.9439" \
           );
         }
       }
@@ -142,48 +143,48 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1644, 0.1882, 0.2451, 0.3623, 0.612", \
-            "0.1941, 0.218, 0.2749, 0.3922, 0.6417", \
-            "0.2861, 0.31, 0.3668, 0.4841, 0.7338", \
-            "0.5133, 0.5461, 0.6182, 0.7406, 0.9894", \
-            "0.6859, 0.7242, 0.813, 0.9482, 1.196" \
+            "0.1644, 0.1882, 0.2451, 0.3623, 0.612, 1.026", \
+            "0.1941, 0.218, 0.2749, 0.3922, 0.6417, 1.055", \
+            "0.2861, 0.31, 0.3668, 0.4841, 0.7338, 1.147", \
+            "0.5133, 0.5461, 0.6182, 0.7406, 0.9894, 1.402", \
+            "0.6859, 0.7242, 0.813, 0.9482, 1.196, 1.607" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05027, 0.06641, 0.1194, 0.2692, 0.6242", \
-            "0.05035, 0.06654, 0.1197, 0.2696, 0.6243", \
-            "0.05414, 0.06905, 0.1208, 0.2698, 0.6242", \
-            "0.1019, 0.1168, 0.1594, 0.2874, 0.6289", \
-            "0.1453, 0.1609, 0.2071, 0.3178, 0.6393" \
+            "0.05027, 0.06641, 0.1194, 0.2692, 0.6242, 1.223", \
+            "0.05035, 0.06654, 0.1197, 0.2696, 0.6243, 1.223", \
+            "0.05414, 0.06905, 0.1208, 0.2698, 0.6242, 1.223", \
+            "0.1019, 0.1168, 0.1594, 0.2874, 0.6289, 1.224", \
+            "0.1453, 0.1609, 0.2071, 0.3178, 0.6393, 1.229" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2248, 0.2579, 0.3187, 0.4274, 0.6353", \
-            "0.2574, 0.284, 0.3448, 0.4535, 0.6613", \
-            "0.3429, 0.3694, 0.4301, 0.5393, 0.7474", \
-            "0.5893, 0.6213, 0.6929, 0.8087, 1.019", \
-            "0.7739, 0.8104, 0.8958, 1.024, 1.239" \
+            "0.2248, 0.2579, 0.3187, 0.4274, 0.6353, 0.9671", \
+            "0.2574, 0.284, 0.3448, 0.4535, 0.6613, 0.9928", \
+            "0.3429, 0.3694, 0.4301, 0.5393, 0.7474, 1.079", \
+            "0.5893, 0.6213, 0.6929, 0.8087, 1.019, 1.35", \
+            "0.7739, 0.8104, 0.8958, 1.024, 1.239, 1.57" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06589, 0.08237, 0.1274, 0.2371, 0.4912", \
-            "0.06633, 0.0821, 0.1275, 0.2378, 0.4915", \
-            "0.06661, 0.08258, 0.1281, 0.2379, 0.4913", \
-            "0.113, 0.1263, 0.1645, 0.2602, 0.5019", \
-            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207" \
+            "0.06589, 0.08237, 0.1274, 0.2371, 0.4912, 0.9301", \
+            "0.06633, 0.0821, 0.1275, 0.2378, 0.4915, 0.9301", \
+            "0.06661, 0.08258, 0.1281, 0.2379, 0.4913, 0.9301", \
+            "0.113, 0.1263, 0.1645, 0.2602, 0.5019, 0.9336", \
+            "0.1577, 0.1711, 0.2113, 0.2965, 0.5207, 0.9439" \
           );
         }
       }
@@ -193,48 +194,48 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1657, 0.1895, 0.2464, 0.3635, 0.6128", \
-            "0.1948, 0.2187, 0.2757, 0.3931, 0.6429", \
-            "0.2777, 0.3017, 0.3587, 0.4762, 0.7259", \
-            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
-            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
+            "0.1657, 0.1895, 0.2464, 0.3635, 0.6128, 1.027", \
+            "0.1948, 0.2187, 0.2757, 0.3931, 0.6429, 1.056", \
+            "0.2777, 0.3017, 0.3587, 0.4762, 0.7259, 1.14", \
+            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652, 1.378", \
+            "0.6684, 0.7043, 0.7869, 0.9195, 1.17, 1.581" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04749, 0.0637, 0.1175, 0.2684, 0.6242", \
-            "0.04764, 0.06373, 0.1179, 0.2689, 0.6243", \
-            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
-            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
-            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
+            "0.04749, 0.0637, 0.1175, 0.2684, 0.6242, 1.223", \
+            "0.04764, 0.06373, 0.1179, 0.2689, 0.6243, 1.223", \
+            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244, 1.223", \
+            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282, 1.224", \
+            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366, 1.228" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2258, 0.2587, 0.3193, 0.4278, 0.634", \
-            "0.2575, 0.2841, 0.3451, 0.4541, 0.6605", \
-            "0.3302, 0.3567, 0.4176, 0.5267, 0.7333", \
-            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
-            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
+            "0.2258, 0.2587, 0.3193, 0.4278, 0.634, 0.9655", \
+            "0.2575, 0.2841, 0.3451, 0.4541, 0.6605, 0.9917", \
+            "0.3302, 0.3567, 0.4176, 0.5267, 0.7333, 1.065", \
+            "0.5372, 0.5681, 0.638, 0.7545, 0.9641, 1.295", \
+            "0.7065, 0.7411, 0.8216, 0.9483, 1.162, 1.494" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06366, 0.07904, 0.1239, 0.2339, 0.4899", \
-            "0.06372, 0.07908, 0.1241, 0.2345, 0.49", \
-            "0.06402, 0.07943, 0.1244, 0.2347, 0.49", \
-            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
-            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
+            "0.06366, 0.07904, 0.1239, 0.2339, 0.4899, 0.9299", \
+            "0.06372, 0.07908, 0.1241, 0.2345, 0.49, 0.9299", \
+            "0.06402, 0.07943, 0.1244, 0.2347, 0.49, 0.9299", \
+            "0.09356, 0.1078, 0.1495, 0.252, 0.4986, 0.933", \
+            "0.1271, 0.141, 0.1823, 0.2781, 0.5137, 0.9415" \
           );
         }
       }
@@ -244,48 +245,48 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
-            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
-            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
-            "0.4541, 0.4782, 0.5355, 0.6533, 0.9032", \
-            "0.5512, 0.5757, 0.6334, 0.7513, 1.001" \
+            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672, 1.082", \
+            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001, 1.114", \
+            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728, 1.186", \
+            "0.4541, 0.4782, 0.5355, 0.6533, 0.9032, 1.317", \
+            "0.5512, 0.5757, 0.6334, 0.7513, 1.001, 1.415" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
-            "0.04773, 0.0639, 0.1179, 0.2689, 0.6242", \
-            "0.04796, 0.06409, 0.118, 0.2689, 0.6242", \
-            "0.04868, 0.06473, 0.1185, 0.2688, 0.624", \
-            "0.05061, 0.06647, 0.1197, 0.2694, 0.6242" \
+            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242, 1.223", \
+            "0.04773, 0.0639, 0.1179, 0.2689, 0.6242, 1.223", \
+            "0.04796, 0.06409, 0.118, 0.2689, 0.6242, 1.223", \
+            "0.04868, 0.06473, 0.1185, 0.2688, 0.624, 1.223", \
+            "0.05061, 0.06647, 0.1197, 0.2694, 0.6242, 1.222" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
-            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
-            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
-            "0.507, 0.5335, 0.5944, 0.7034, 0.9094", \
-            "0.6109, 0.6375, 0.6985, 0.8077, 1.014" \
+            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749, 1.008", \
+            "0.306, 0.3326, 0.3935, 0.5019, 0.7076, 1.039", \
+            "0.3742, 0.4008, 0.4617, 0.571, 0.7775, 1.109", \
+            "0.507, 0.5335, 0.5944, 0.7034, 0.9094, 1.24", \
+            "0.6109, 0.6375, 0.6985, 0.8077, 1.014, 1.345" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06369, 0.07908, 0.1239, 0.234, 0.4897", \
-            "0.06379, 0.07918, 0.1242, 0.2346, 0.4898", \
-            "0.06381, 0.07918, 0.1242, 0.2342, 0.4901", \
-            "0.06386, 0.07921, 0.1242, 0.2342, 0.4892", \
-            "0.06456, 0.07991, 0.1248, 0.2349, 0.4896" \
+            "0.06369, 0.07908, 0.1239, 0.234, 0.4897, 0.9299", \
+            "0.06379, 0.07918, 0.1242, 0.2346, 0.4898, 0.93", \
+            "0.06381, 0.07918, 0.1242, 0.2342, 0.4901, 0.93", \
+            "0.06386, 0.07921, 0.1242, 0.2342, 0.4892, 0.9294", \
+            "0.06456, 0.07991, 0.1248, 0.2349, 0.4896, 0.9291" \
           );
         }
       }
@@ -293,175 +294,175 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672", \
-            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001", \
-            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728", \
-            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652", \
-            "0.6684, 0.7043, 0.7869, 0.9195, 1.17" \
+            "0.2179, 0.2431, 0.2997, 0.4169, 0.6672, 1.082", \
+            "0.2512, 0.2753, 0.3326, 0.4504, 0.7001, 1.114", \
+            "0.3231, 0.3471, 0.4044, 0.5224, 0.7728, 1.186", \
+            "0.4931, 0.5239, 0.5926, 0.7155, 0.9652, 1.378", \
+            "0.6684, 0.7043, 0.7869, 0.9195, 1.17, 1.581" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242", \
-            "0.04773, 0.0639, 0.1179, 0.2689, 0.6243", \
-            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244", \
-            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282", \
-            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366" \
+            "0.04763, 0.06385, 0.1177, 0.2686, 0.6242, 1.223", \
+            "0.04773, 0.0639, 0.1179, 0.2689, 0.6243, 1.223", \
+            "0.04992, 0.06552, 0.1185, 0.2691, 0.6244, 1.223", \
+            "0.08182, 0.0974, 0.1448, 0.2821, 0.6282, 1.224", \
+            "0.1166, 0.1328, 0.1799, 0.3033, 0.6366, 1.228" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749", \
-            "0.306, 0.3326, 0.3935, 0.5019, 0.7076", \
-            "0.3742, 0.4008, 0.4617, 0.571, 0.7775", \
-            "0.5372, 0.5681, 0.638, 0.7545, 0.9641", \
-            "0.7065, 0.7411, 0.8216, 0.9483, 1.162" \
+            "0.2721, 0.2986, 0.3594, 0.4679, 0.6749, 1.008", \
+            "0.306, 0.3326, 0.3935, 0.5019, 0.7076, 1.039", \
+            "0.3742, 0.4008, 0.4617, 0.571, 0.7775, 1.109", \
+            "0.5372, 0.5681, 0.638, 0.7545, 0.9641, 1.295", \
+            "0.7065, 0.7411, 0.8216, 0.9483, 1.162, 1.494" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06369, 0.07908, 0.1239, 0.234, 0.4899", \
-            "0.06379, 0.07918, 0.1242, 0.2346, 0.49", \
-            "0.06402, 0.07943, 0.1244, 0.2347, 0.4901", \
-            "0.09356, 0.1078, 0.1495, 0.252, 0.4986", \
-            "0.1271, 0.141, 0.1823, 0.2781, 0.5137" \
+            "0.06369, 0.07908, 0.1239, 0.234, 0.4899, 0.9299", \
+            "0.06379, 0.07918, 0.1242, 0.2346, 0.49, 0.93", \
+            "0.06402, 0.07943, 0.1244, 0.2347, 0.4901, 0.93", \
+            "0.09356, 0.1078, 0.1495, 0.252, 0.4986, 0.933", \
+            "0.1271, 0.141, 0.1823, 0.2781, 0.5137, 0.9415" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01842, 0.02094, 0.02162, 0.02257, 0.02307", \
-            "0.02081, 0.02066, 0.02134, 0.02221, 0.02266", \
-            "0.02107, 0.02064, 0.02089, 0.02162, 0.02222", \
-            "0.02688, 0.02436, 0.02292, 0.02279, 0.02316", \
-            "0.0349, 0.03065, 0.02718, 0.02605, 0.02595" \
+            "0.01842, 0.02094, 0.02162, 0.02257, 0.02307, 0.02335", \
+            "0.02081, 0.02066, 0.02134, 0.02221, 0.02266, 0.02287", \
+            "0.02107, 0.02064, 0.02089, 0.02162, 0.02222, 0.02255", \
+            "0.02688, 0.02436, 0.02292, 0.02279, 0.02316, 0.02354", \
+            "0.0349, 0.03065, 0.02718, 0.02605, 0.02595, 0.02618" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0152, 0.0296, 0.02979, 0.03069, 0.03095", \
-            "0.02992, 0.02907, 0.02946, 0.03033, 0.0309", \
-            "0.03022, 0.0291, 0.02912, 0.02988, 0.03043", \
-            "0.03689, 0.03367, 0.03145, 0.03123, 0.03165", \
-            "0.04534, 0.04062, 0.03592, 0.03454, 0.03447" \
+            "0.0152, 0.0296, 0.02979, 0.03069, 0.03095, 0.03086", \
+            "0.02992, 0.02907, 0.02946, 0.03033, 0.0309, 0.03071", \
+            "0.03022, 0.0291, 0.02912, 0.02988, 0.03043, 0.03055", \
+            "0.03689, 0.03367, 0.03145, 0.03123, 0.03165, 0.03194", \
+            "0.04534, 0.04062, 0.03592, 0.03454, 0.03447, 0.03471" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01828, 0.02062, 0.02131, 0.02225, 0.02275", \
-            "0.02049, 0.02035, 0.02102, 0.0219, 0.02234", \
-            "0.02075, 0.02032, 0.02057, 0.0213, 0.02189", \
-            "0.02656, 0.02404, 0.0226, 0.02246, 0.02282", \
-            "0.03458, 0.03033, 0.02685, 0.02572, 0.02561" \
+            "0.01828, 0.02062, 0.02131, 0.02225, 0.02275, 0.02302", \
+            "0.02049, 0.02035, 0.02102, 0.0219, 0.02234, 0.02253", \
+            "0.02075, 0.02032, 0.02057, 0.0213, 0.02189, 0.02222", \
+            "0.02656, 0.02404, 0.0226, 0.02246, 0.02282, 0.0232", \
+            "0.03458, 0.03033, 0.02685, 0.02572, 0.02561, 0.02584" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01527, 0.02992, 0.03015, 0.031, 0.03136", \
-            "0.03024, 0.02944, 0.0298, 0.03067, 0.03119", \
-            "0.03054, 0.02943, 0.02944, 0.03022, 0.03078", \
-            "0.03723, 0.03401, 0.0318, 0.03157, 0.03199", \
-            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482" \
+            "0.01527, 0.02992, 0.03015, 0.031, 0.03136, 0.0312", \
+            "0.03024, 0.02944, 0.0298, 0.03067, 0.03119, 0.03104", \
+            "0.03054, 0.02943, 0.02944, 0.03022, 0.03078, 0.0309", \
+            "0.03723, 0.03401, 0.0318, 0.03157, 0.03199, 0.03228", \
+            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482, 0.03506" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01891, 0.0213, 0.02197, 0.02293, 0.02315", \
-            "0.02057, 0.02044, 0.02106, 0.02216, 0.02238", \
-            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216", \
-            "0.02712, 0.02528, 0.02442, 0.02456, 0.02504", \
-            "0.03757, 0.03412, 0.03176, 0.03112, 0.03125" \
+            "0.01891, 0.0213, 0.02197, 0.02293, 0.02315, 0.0235", \
+            "0.02057, 0.02044, 0.02106, 0.02216, 0.02238, 0.02259", \
+            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216, 0.02247", \
+            "0.02712, 0.02528, 0.02442, 0.02456, 0.02504, 0.02545", \
+            "0.03757, 0.03412, 0.03176, 0.03112, 0.03125, 0.03158" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02799, 0.04235, 0.04262, 0.04352, 0.04492", \
-            "0.04236, 0.04151, 0.04182, 0.04279, 0.04336", \
-            "0.04281, 0.04171, 0.04182, 0.04268, 0.0434", \
-            "0.04964, 0.04702, 0.04566, 0.04582, 0.04639", \
-            "0.06025, 0.05634, 0.05313, 0.05244, 0.05268" \
+            "0.02799, 0.04235, 0.04262, 0.04352, 0.04492, 0.04336", \
+            "0.04236, 0.04151, 0.04182, 0.04279, 0.04336, 0.04306", \
+            "0.04281, 0.04171, 0.04182, 0.04268, 0.0434, 0.04346", \
+            "0.04964, 0.04702, 0.04566, 0.04582, 0.04639, 0.04672", \
+            "0.06025, 0.05634, 0.05313, 0.05244, 0.05268, 0.053" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03662, 0.03773, 0.0379, 0.03888, 0.04276", \
-            "0.0364, 0.03661, 0.03746, 0.03847, 0.03933", \
-            "0.0371, 0.03697, 0.03761, 0.03848, 0.03938", \
-            "0.03958, 0.03935, 0.03988, 0.04076, 0.04137", \
-            "0.04371, 0.04338, 0.04374, 0.04453, 0.04518" \
+            "0.03662, 0.03773, 0.0379, 0.03888, 0.04276, 0.03936", \
+            "0.0364, 0.03661, 0.03746, 0.03847, 0.03933, 0.03909", \
+            "0.0371, 0.03697, 0.03761, 0.03848, 0.03938, 0.03945", \
+            "0.03958, 0.03935, 0.03988, 0.04076, 0.04137, 0.04164", \
+            "0.04371, 0.04338, 0.04374, 0.04453, 0.04518, 0.0455" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02758, 0.02767, 0.0279, 0.02886, 0.02923", \
-            "0.0275, 0.02677, 0.0271, 0.02799, 0.0286", \
-            "0.02785, 0.02684, 0.02715, 0.0281, 0.0287", \
-            "0.03014, 0.02908, 0.02931, 0.0302, 0.03076", \
-            "0.03412, 0.03301, 0.03312, 0.03395, 0.03457" \
+            "0.02758, 0.02767, 0.0279, 0.02886, 0.02923, 0.02947", \
+            "0.0275, 0.02677, 0.0271, 0.02799, 0.0286, 0.02883", \
+            "0.02785, 0.02684, 0.02715, 0.0281, 0.0287, 0.02894", \
+            "0.03014, 0.02908, 0.02931, 0.0302, 0.03076, 0.03102", \
+            "0.03412, 0.03301, 0.03312, 0.03395, 0.03457, 0.03485" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02776, 0.02951, 0.02994, 0.0309, 0.03296", \
-            "0.02848, 0.02852, 0.02926, 0.03032, 0.03086", \
-            "0.02895, 0.02872, 0.02922, 0.03007, 0.03077", \
-            "0.03335, 0.03231, 0.03215, 0.03266, 0.0332", \
-            "0.04064, 0.03875, 0.03775, 0.03783, 0.03821" \
+            "0.02776, 0.02951, 0.02994, 0.0309, 0.03296, 0.03143", \
+            "0.02848, 0.02852, 0.02926, 0.03032, 0.03086, 0.03084", \
+            "0.02895, 0.02872, 0.02922, 0.03007, 0.03077, 0.03096", \
+            "0.03335, 0.03231, 0.03215, 0.03266, 0.0332, 0.03355", \
+            "0.04064, 0.03875, 0.03775, 0.03783, 0.03821, 0.03854" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02778, 0.03501, 0.03526, 0.03619, 0.03707", \
-            "0.03493, 0.03414, 0.03446, 0.03539, 0.03598", \
-            "0.03533, 0.03427, 0.03449, 0.03539, 0.03605", \
-            "0.03989, 0.03805, 0.03748, 0.03801, 0.03858", \
-            "0.04719, 0.04467, 0.04312, 0.0432, 0.04362" \
+            "0.02778, 0.03501, 0.03526, 0.03619, 0.03707, 0.03642", \
+            "0.03493, 0.03414, 0.03446, 0.03539, 0.03598, 0.03595", \
+            "0.03533, 0.03427, 0.03449, 0.03539, 0.03605, 0.0362", \
+            "0.03989, 0.03805, 0.03748, 0.03801, 0.03858, 0.03887", \
+            "0.04719, 0.04467, 0.04312, 0.0432, 0.04362, 0.04392" \
           );
         }
       }

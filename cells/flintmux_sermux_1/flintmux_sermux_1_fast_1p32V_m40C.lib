@@ -37,17 +37,17 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_sermux_1_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   lu_table_template (flintmux_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -57,13 +57,14 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
   }
   cell (flintmux_sermux_1) {
     area : 48.9888;
+    cell_footprint : "sermux";
     cell_leakage_power : 1116;
     leakage_power () {
       value : 1381;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 986.3;
+      value : 985.8;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
@@ -71,7 +72,7 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 879.9;
+      value : 879.8;
       when : "!D0&D1&CK";
     }
     leakage_power () {
@@ -79,7 +80,7 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 886;
+      value : 885.8;
       when : "D0&!D1&CK";
     }
     leakage_power () {
@@ -94,53 +95,53 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       direction : "output";
       function : "(CK&IQD0)|(!CK&IQD1)";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08229, 0.09389, 0.1254, 0.1974, 0.3549", \
-            "0.1044, 0.1159, 0.1474, 0.2196, 0.3773", \
-            "0.154, 0.167, 0.2005, 0.2737, 0.4322", \
-            "0.2567, 0.2744, 0.3165, 0.3937, 0.5527", \
-            "0.3363, 0.3573, 0.4084, 0.4939, 0.6562" \
+            "0.08229, 0.09389, 0.1254, 0.1974, 0.3549, 0.6176", \
+            "0.1044, 0.1159, 0.1474, 0.2196, 0.3773, 0.6393", \
+            "0.154, 0.167, 0.2005, 0.2737, 0.4322, 0.6943", \
+            "0.2567, 0.2744, 0.3165, 0.3937, 0.5527, 0.8153", \
+            "0.3363, 0.3573, 0.4084, 0.4939, 0.6562, 0.9205" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02218, 0.03165, 0.06683, 0.1664, 0.396", \
-            "0.02225, 0.03179, 0.06709, 0.1666, 0.3961", \
-            "0.02824, 0.03767, 0.07104, 0.1683, 0.3969", \
-            "0.0468, 0.05765, 0.08862, 0.1768, 0.4005", \
-            "0.06415, 0.07653, 0.1101, 0.1923, 0.4092" \
+            "0.02218, 0.03165, 0.06683, 0.1664, 0.396, 0.7802", \
+            "0.02225, 0.03179, 0.06709, 0.1666, 0.3961, 0.7802", \
+            "0.02824, 0.03767, 0.07104, 0.1683, 0.3969, 0.7804", \
+            "0.0468, 0.05765, 0.08862, 0.1768, 0.4005, 0.7828", \
+            "0.06415, 0.07653, 0.1101, 0.1923, 0.4092, 0.7879" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1296, 0.1418, 0.1725, 0.2361, 0.3694", \
-            "0.1589, 0.1709, 0.2018, 0.2654, 0.3978", \
-            "0.2099, 0.2219, 0.2527, 0.3163, 0.45", \
-            "0.3097, 0.3218, 0.353, 0.4169, 0.5504", \
-            "0.3874, 0.4001, 0.4321, 0.4966, 0.6302" \
+            "0.1296, 0.1418, 0.1725, 0.2361, 0.3694, 0.5903", \
+            "0.1589, 0.1709, 0.2018, 0.2654, 0.3978, 0.6175", \
+            "0.2099, 0.2219, 0.2527, 0.3163, 0.45, 0.6697", \
+            "0.3097, 0.3218, 0.353, 0.4169, 0.5504, 0.7697", \
+            "0.3874, 0.4001, 0.4321, 0.4966, 0.6302, 0.8498" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02401, 0.03271, 0.06145, 0.1384, 0.3186", \
-            "0.02406, 0.03278, 0.06165, 0.1387, 0.3187", \
-            "0.02401, 0.03272, 0.06128, 0.1384, 0.319", \
-            "0.02532, 0.03396, 0.06231, 0.1387, 0.3185", \
-            "0.02759, 0.03617, 0.06419, 0.1397, 0.3189" \
+            "0.02401, 0.03271, 0.06145, 0.1384, 0.3186, 0.6233", \
+            "0.02406, 0.03278, 0.06165, 0.1387, 0.3187, 0.6232", \
+            "0.02401, 0.03272, 0.06128, 0.1384, 0.319, 0.6233", \
+            "0.02532, 0.03396, 0.06231, 0.1387, 0.3185, 0.6225", \
+            "0.02759, 0.03617, 0.06419, 0.1397, 0.3189, 0.6228" \
           );
         }
       }
@@ -148,73 +149,73 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1177, 0.1293, 0.1606, 0.2326, 0.3904", \
-            "0.147, 0.1584, 0.1899, 0.2619, 0.4196", \
-            "0.1955, 0.2069, 0.2384, 0.3104, 0.4693", \
-            "0.2765, 0.2883, 0.3202, 0.3925, 0.551", \
-            "0.3285, 0.341, 0.3736, 0.4462, 0.6047" \
+            "0.1177, 0.1293, 0.1606, 0.2326, 0.3904, 0.655", \
+            "0.147, 0.1584, 0.1899, 0.2619, 0.4196, 0.6818", \
+            "0.1955, 0.2069, 0.2384, 0.3104, 0.4693, 0.7315", \
+            "0.2765, 0.2883, 0.3202, 0.3925, 0.551, 0.813", \
+            "0.3285, 0.341, 0.3736, 0.4462, 0.6047, 0.8668" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02182, 0.03141, 0.06679, 0.1664, 0.396", \
-            "0.02186, 0.03153, 0.06686, 0.1666, 0.3965", \
-            "0.0222, 0.03179, 0.06684, 0.1663, 0.3965", \
-            "0.02392, 0.03333, 0.06799, 0.1667, 0.3963", \
-            "0.02635, 0.03564, 0.0695, 0.1673, 0.3963" \
+            "0.02182, 0.03141, 0.06679, 0.1664, 0.396, 0.7803", \
+            "0.02186, 0.03153, 0.06686, 0.1666, 0.3965, 0.7803", \
+            "0.0222, 0.03179, 0.06684, 0.1663, 0.3965, 0.7803", \
+            "0.02392, 0.03333, 0.06799, 0.1667, 0.3963, 0.7799", \
+            "0.02635, 0.03564, 0.0695, 0.1673, 0.3963, 0.7802" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0984, 0.1106, 0.1415, 0.2049, 0.3378", \
-            "0.1186, 0.1306, 0.1615, 0.2253, 0.3587", \
-            "0.1655, 0.1788, 0.212, 0.2776, 0.4115", \
-            "0.262, 0.279, 0.3199, 0.3915, 0.5276", \
-            "0.335, 0.3549, 0.4034, 0.4836, 0.6251" \
+            "0.0984, 0.1106, 0.1415, 0.2049, 0.3378, 0.5575", \
+            "0.1186, 0.1306, 0.1615, 0.2253, 0.3587, 0.5783", \
+            "0.1655, 0.1788, 0.212, 0.2776, 0.4115, 0.6312", \
+            "0.262, 0.279, 0.3199, 0.3915, 0.5276, 0.7481", \
+            "0.335, 0.3549, 0.4034, 0.4836, 0.6251, 0.8481" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02421, 0.03283, 0.06147, 0.1384, 0.3187", \
-            "0.02419, 0.03293, 0.06166, 0.1387, 0.319", \
-            "0.02989, 0.0386, 0.06647, 0.1415, 0.3196", \
-            "0.04723, 0.05678, 0.084, 0.1536, 0.3261", \
-            "0.06392, 0.07454, 0.1037, 0.1705, 0.3378" \
+            "0.02421, 0.03283, 0.06147, 0.1384, 0.3187, 0.6234", \
+            "0.02419, 0.03293, 0.06166, 0.1387, 0.319, 0.6233", \
+            "0.02989, 0.0386, 0.06647, 0.1415, 0.3196, 0.6233", \
+            "0.04723, 0.05678, 0.084, 0.1536, 0.3261, 0.6275", \
+            "0.06392, 0.07454, 0.1037, 0.1705, 0.3378, 0.6345" \
           );
         }
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03785, 0.03805, 0.03862, 0.03823, 0.03968", \
-            "0.03604, 0.03613, 0.03648, 0.03686, 0.03866", \
-            "0.03932, 0.03933, 0.03966, 0.04004, 0.04019", \
-            "0.06321, 0.06223, 0.06283, 0.06312, 0.0633", \
-            "0.09915, 0.09876, 0.09869, 0.09855, 0.09867" \
+            "0.03785, 0.03805, 0.03862, 0.03823, 0.03968, 0.03455", \
+            "0.03604, 0.03613, 0.03648, 0.03686, 0.03866, 0.03321", \
+            "0.03932, 0.03933, 0.03966, 0.04004, 0.04019, 0.04015", \
+            "0.06321, 0.06223, 0.06283, 0.06312, 0.0633, 0.06361", \
+            "0.09915, 0.09876, 0.09869, 0.09855, 0.09867, 0.09875" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03654, 0.03677, 0.03733, 0.03697, 0.03797", \
-            "0.03469, 0.03476, 0.03517, 0.03564, 0.03646", \
-            "0.03809, 0.03807, 0.03844, 0.03885, 0.03892", \
-            "0.06215, 0.06114, 0.06175, 0.0621, 0.06242", \
-            "0.09813, 0.09768, 0.09759, 0.09754, 0.09765" \
+            "0.03654, 0.03677, 0.03733, 0.03697, 0.03797, 0.03657", \
+            "0.03469, 0.03476, 0.03517, 0.03564, 0.03646, 0.03391", \
+            "0.03809, 0.03807, 0.03844, 0.03885, 0.03892, 0.03882", \
+            "0.06215, 0.06114, 0.06175, 0.0621, 0.06242, 0.06272", \
+            "0.09813, 0.09768, 0.09759, 0.09754, 0.09765, 0.09781" \
           );
         }
       }
@@ -234,18 +235,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1293, 0.0933, 0.1033", \
-            "0.2273, 0.1863, 0.1903", \
-            "0.3593, 0.3143, 0.3063" \
+            "0.1296, 0.09244, 0.1025", \
+            "0.224, 0.1852, 0.1908", \
+            "0.3596, 0.3135, 0.3057" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09827, 0.1623, 0.2783", \
-            "0.1883, 0.2283, 0.3343", \
-            "0.3113, 0.3353, 0.4633" \
+            "0.09705, 0.161, 0.277", \
+            "0.1863, 0.2277, 0.3334", \
+            "0.3107, 0.3361, 0.4628" \
           );
         }
       }
@@ -256,18 +257,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.02974, 0.01526, 0.06126", \
-            "-0.1197, -0.06074, -0.007738", \
-            "-0.2237, -0.1567, -0.09174" \
+            "-0.03066, 0.01539, 0.06117", \
+            "-0.1168, -0.06096, -0.00762", \
+            "-0.2241, -0.1581, -0.09172" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.06077, -0.1458, -0.2638", \
-            "-0.1328, -0.2058, -0.3198", \
-            "-0.2158, -0.3018, -0.4478" \
+            "-0.06018, -0.1454, -0.2644", \
+            "-0.1329, -0.2056, -0.3209", \
+            "-0.2151, -0.3015, -0.4473" \
           );
         }
       }
@@ -287,18 +288,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08404, 0.15, 0.272", \
-            "0.174, 0.216, 0.328", \
-            "0.299, 0.323, 0.455" \
+            "0.08363, 0.151, 0.2725", \
+            "0.1739, 0.2148, 0.3269", \
+            "0.2993, 0.3235, 0.4556" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1306, 0.1066, 0.1136", \
-            "0.2226, 0.1926, 0.1996", \
-            "0.3526, 0.3166, 0.3096" \
+            "0.1279, 0.1068, 0.1148", \
+            "0.2203, 0.1916, 0.1996", \
+            "0.3497, 0.3159, 0.3111" \
           );
         }
       }
@@ -309,18 +310,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05172, -0.1377, -0.2597", \
-            "-0.1277, -0.1957, -0.3137", \
-            "-0.2137, -0.2927, -0.4407" \
+            "-0.05094, -0.1368, -0.2607", \
+            "-0.1271, -0.1965, -0.3134", \
+            "-0.2133, -0.2925, -0.4404" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03232, 0.006676, 0.03468", \
-            "-0.1143, -0.06732, -0.03332", \
-            "-0.2083, -0.1573, -0.1173" \
+            "-0.03382, 0.00618, 0.03402", \
+            "-0.1137, -0.06659, -0.03435", \
+            "-0.2098, -0.1559, -0.1172" \
           );
         }
       }

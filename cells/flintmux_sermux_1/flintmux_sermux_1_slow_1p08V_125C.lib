@@ -37,17 +37,17 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_sermux_1_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   lu_table_template (flintmux_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -57,6 +57,7 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
   }
   cell (flintmux_sermux_1) {
     area : 48.9888;
+    cell_footprint : "sermux";
     cell_leakage_power : 2588;
     leakage_power () {
       value : 1951;
@@ -94,53 +95,53 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
       direction : "output";
       function : "(CK&IQD0)|(!CK&IQD1)";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1915, 0.2224, 0.2967, 0.4724, 0.862", \
-            "0.2258, 0.2525, 0.3274, 0.5038, 0.8933", \
-            "0.3079, 0.3344, 0.4091, 0.5857, 0.9756", \
-            "0.538, 0.5722, 0.6558, 0.8351, 1.226", \
-            "0.7261, 0.7695, 0.867, 1.051, 1.441" \
+            "0.1915, 0.2224, 0.2967, 0.4724, 0.862, 1.509", \
+            "0.2258, 0.2525, 0.3274, 0.5038, 0.8933, 1.541", \
+            "0.3079, 0.3344, 0.4091, 0.5857, 0.9756, 1.623", \
+            "0.538, 0.5722, 0.6558, 0.8351, 1.226, 1.873", \
+            "0.7261, 0.7695, 0.867, 1.051, 1.441, 2.089" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05111, 0.07324, 0.1587, 0.4008, 0.9558", \
-            "0.05124, 0.07343, 0.159, 0.4011, 0.9558", \
-            "0.05215, 0.07411, 0.1595, 0.4013, 0.9559", \
-            "0.07888, 0.09939, 0.1756, 0.4075, 0.9581", \
-            "0.1095, 0.1316, 0.2011, 0.418, 0.9624" \
+            "0.05111, 0.07324, 0.1587, 0.4008, 0.9558, 1.882", \
+            "0.05124, 0.07343, 0.159, 0.4011, 0.9558, 1.882", \
+            "0.05215, 0.07411, 0.1595, 0.4013, 0.9559, 1.882", \
+            "0.07888, 0.09939, 0.1756, 0.4075, 0.9581, 1.883", \
+            "0.1095, 0.1316, 0.2011, 0.418, 0.9624, 1.886" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3153, 0.3464, 0.4203, 0.5773, 0.9109", \
-            "0.3485, 0.3775, 0.4525, 0.6109, 0.9441", \
-            "0.4435, 0.4724, 0.5474, 0.7053, 1.038", \
-            "0.6575, 0.6863, 0.7609, 0.9177, 1.25", \
-            "0.8257, 0.8548, 0.9298, 1.087, 1.419" \
+            "0.3153, 0.3464, 0.4203, 0.5773, 0.9109, 1.462", \
+            "0.3485, 0.3775, 0.4525, 0.6109, 0.9441, 1.495", \
+            "0.4435, 0.4724, 0.5474, 0.7053, 1.038, 1.59", \
+            "0.6575, 0.6863, 0.7609, 0.9177, 1.25, 1.801", \
+            "0.8257, 0.8548, 0.9298, 1.087, 1.419, 1.969" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0584, 0.07882, 0.1478, 0.3349, 0.7727", \
-            "0.05854, 0.07903, 0.1482, 0.3352, 0.7729", \
-            "0.05857, 0.07897, 0.148, 0.3354, 0.773", \
-            "0.0588, 0.07921, 0.1478, 0.3338, 0.772", \
-            "0.0604, 0.08064, 0.1491, 0.3351, 0.7713" \
+            "0.0584, 0.07882, 0.1478, 0.3349, 0.7727, 1.51", \
+            "0.05854, 0.07903, 0.1482, 0.3352, 0.7729, 1.51", \
+            "0.05857, 0.07897, 0.148, 0.3354, 0.773, 1.51", \
+            "0.0588, 0.07921, 0.1478, 0.3338, 0.772, 1.51", \
+            "0.0604, 0.08064, 0.1491, 0.3351, 0.7713, 1.508" \
           );
         }
       }
@@ -148,73 +149,73 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2843, 0.312, 0.3858, 0.562, 0.9527", \
-            "0.3166, 0.3431, 0.4179, 0.5947, 0.9844", \
-            "0.4141, 0.4406, 0.5154, 0.6924, 1.082", \
-            "0.6218, 0.6484, 0.7231, 0.8998, 1.289", \
-            "0.7715, 0.7986, 0.8738, 1.051, 1.44" \
+            "0.2843, 0.312, 0.3858, 0.562, 0.9527, 1.6", \
+            "0.3166, 0.3431, 0.4179, 0.5947, 0.9844, 1.632", \
+            "0.4141, 0.4406, 0.5154, 0.6924, 1.082, 1.73", \
+            "0.6218, 0.6484, 0.7231, 0.8998, 1.289, 1.937", \
+            "0.7715, 0.7986, 0.8738, 1.051, 1.44, 2.087" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05041, 0.07294, 0.1587, 0.4008, 0.9554", \
-            "0.05059, 0.07313, 0.159, 0.4011, 0.9555", \
-            "0.05066, 0.07316, 0.159, 0.401, 0.9558", \
-            "0.05178, 0.07403, 0.1594, 0.4004, 0.9555", \
-            "0.05412, 0.07605, 0.1602, 0.4012, 0.9548" \
+            "0.05041, 0.07294, 0.1587, 0.4008, 0.9554, 1.882", \
+            "0.05059, 0.07313, 0.159, 0.4011, 0.9555, 1.882", \
+            "0.05066, 0.07316, 0.159, 0.401, 0.9558, 1.882", \
+            "0.05178, 0.07403, 0.1594, 0.4004, 0.9555, 1.882", \
+            "0.05412, 0.07605, 0.1602, 0.4012, 0.9548, 1.881" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2394, 0.2698, 0.3441, 0.5005, 0.8335", \
-            "0.2674, 0.2965, 0.3716, 0.5285, 0.8614", \
-            "0.3442, 0.3731, 0.448, 0.6055, 0.9387", \
-            "0.5581, 0.5935, 0.6783, 0.8423, 1.178", \
-            "0.7268, 0.7698, 0.8673, 1.039, 1.376" \
+            "0.2394, 0.2698, 0.3441, 0.5005, 0.8335, 1.384", \
+            "0.2674, 0.2965, 0.3716, 0.5285, 0.8614, 1.412", \
+            "0.3442, 0.3731, 0.448, 0.6055, 0.9387, 1.49", \
+            "0.5581, 0.5935, 0.6783, 0.8423, 1.178, 1.729", \
+            "0.7268, 0.7698, 0.8673, 1.039, 1.376, 1.929" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05862, 0.07894, 0.1478, 0.335, 0.7727", \
-            "0.05871, 0.07908, 0.1482, 0.3354, 0.7729", \
-            "0.05904, 0.07939, 0.1485, 0.3355, 0.7729", \
-            "0.08437, 0.1042, 0.1686, 0.3475, 0.7778", \
-            "0.1136, 0.1347, 0.1959, 0.3633, 0.7856" \
+            "0.05862, 0.07894, 0.1478, 0.335, 0.7727, 1.51", \
+            "0.05871, 0.07908, 0.1482, 0.3354, 0.7729, 1.51", \
+            "0.05904, 0.07939, 0.1485, 0.3355, 0.7729, 1.51", \
+            "0.08437, 0.1042, 0.1686, 0.3475, 0.7778, 1.512", \
+            "0.1136, 0.1347, 0.1959, 0.3633, 0.7856, 1.518" \
           );
         }
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0244, 0.02624, 0.02601, 0.02673, 0.02972", \
-            "0.02378, 0.024, 0.02434, 0.02389, 0.02531", \
-            "0.02306, 0.02319, 0.02349, 0.02362, 0.02422", \
-            "0.02478, 0.02483, 0.02506, 0.02529, 0.0256", \
-            "0.0289, 0.02869, 0.02893, 0.02904, 0.02929" \
+            "0.0244, 0.02624, 0.02601, 0.02673, 0.02972, 0.02599", \
+            "0.02378, 0.024, 0.02434, 0.02389, 0.02531, 0.0266", \
+            "0.02306, 0.02319, 0.02349, 0.02362, 0.02422, 0.02461", \
+            "0.02478, 0.02483, 0.02506, 0.02529, 0.0256, 0.02578", \
+            "0.0289, 0.02869, 0.02893, 0.02904, 0.02929, 0.02934" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02224, 0.02533, 0.02511, 0.02578, 0.02892", \
-            "0.02283, 0.02309, 0.02345, 0.02274, 0.02466", \
-            "0.02214, 0.02227, 0.0226, 0.02281, 0.02337", \
-            "0.02391, 0.02395, 0.02421, 0.02446, 0.02478", \
-            "0.02804, 0.02783, 0.02808, 0.02822, 0.02848" \
+            "0.02224, 0.02533, 0.02511, 0.02578, 0.02892, 0.02525", \
+            "0.02283, 0.02309, 0.02345, 0.02274, 0.02466, 0.02566", \
+            "0.02214, 0.02227, 0.0226, 0.02281, 0.02337, 0.02373", \
+            "0.02391, 0.02395, 0.02421, 0.02446, 0.02478, 0.02496", \
+            "0.02804, 0.02783, 0.02808, 0.02822, 0.02848, 0.02853" \
           );
         }
       }
@@ -234,18 +235,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2948, 0.1988, 0.1458", \
-            "0.4148, 0.3208, 0.2678", \
-            "0.6788, 0.5828, 0.5218" \
+            "0.2878, 0.1955, 0.1451", \
+            "0.4103, 0.32, 0.2673", \
+            "0.6741, 0.5821, 0.5204" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2431, 0.2991, 0.5371", \
-            "0.3571, 0.4071, 0.6051", \
-            "0.6151, 0.6271, 0.7851" \
+            "0.2414, 0.2974, 0.5363", \
+            "0.356, 0.4074, 0.6056", \
+            "0.6137, 0.6265, 0.7852" \
           );
         }
       }
@@ -256,18 +257,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, 0.01042, 0.1044", \
-            "-0.1996, -0.1096, -0.003578", \
-            "-0.4196, -0.3256, -0.1936" \
+            "-0.07721, 0.00893, 0.1044", \
+            "-0.1989, -0.1096, -0.001998", \
+            "-0.419, -0.3241, -0.1953" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.15, -0.246, -0.498", \
-            "-0.262, -0.342, -0.562", \
-            "-0.44, -0.512, -0.726" \
+            "-0.1494, -0.2472, -0.4977", \
+            "-0.2581, -0.3416, -0.5617", \
+            "-0.4408, -0.5107, -0.7262" \
           );
         }
       }
@@ -287,18 +288,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.2692, 0.5152", \
-            "0.3172, 0.3792, 0.5852", \
-            "0.5712, 0.5952, 0.7612" \
+            "0.1923, 0.2686, 0.515", \
+            "0.3161, 0.3793, 0.5839", \
+            "0.5692, 0.5939, 0.761" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3142, 0.2382, 0.2002", \
-            "0.4282, 0.3502, 0.3122", \
-            "0.6882, 0.6062, 0.5602" \
+            "0.309, 0.2349, 0.1978", \
+            "0.4236, 0.348, 0.3108", \
+            "0.685, 0.6055, 0.56" \
           );
         }
       }
@@ -309,18 +310,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1202, -0.2302, -0.4822", \
-            "-0.2402, -0.3262, -0.5462", \
-            "-0.4342, -0.4962, -0.7102" \
+            "-0.121, -0.2294, -0.482", \
+            "-0.2401, -0.3262, -0.5474", \
+            "-0.434, -0.4966, -0.7105" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08663, -0.0006289, 0.08637", \
-            "-0.2016, -0.1116, -0.01863", \
-            "-0.4016, -0.3136, -0.2046" \
+            "-0.08677, -0.0004418, 0.08756", \
+            "-0.1973, -0.111, -0.01825", \
+            "-0.3983, -0.3119, -0.2058" \
           );
         }
       }

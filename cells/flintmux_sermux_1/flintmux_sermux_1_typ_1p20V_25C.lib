@@ -37,17 +37,17 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_sermux_1_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   lu_table_template (flintmux_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -57,13 +57,14 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
   }
   cell (flintmux_sermux_1) {
     area : 48.9888;
+    cell_footprint : "sermux";
     cell_leakage_power : 545.6;
     leakage_power () {
       value : 570;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 536.6;
+      value : 536.5;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
@@ -79,7 +80,7 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 537.8;
+      value : 537.7;
       when : "D0&!D1&CK";
     }
     leakage_power () {
@@ -94,53 +95,53 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
       direction : "output";
       function : "(CK&IQD0)|(!CK&IQD1)";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1211, 0.1385, 0.1861, 0.2983, 0.545", \
-            "0.1477, 0.1647, 0.2125, 0.3256, 0.5743", \
-            "0.2168, 0.2349, 0.2838, 0.397, 0.6459", \
-            "0.3734, 0.3983, 0.4563, 0.5721, 0.8214", \
-            "0.4953, 0.5262, 0.5964, 0.7182, 0.9674" \
+            "0.1211, 0.1385, 0.1861, 0.2983, 0.545, 0.9597", \
+            "0.1477, 0.1647, 0.2125, 0.3256, 0.5743, 0.9875", \
+            "0.2168, 0.2349, 0.2838, 0.397, 0.6459, 1.059", \
+            "0.3734, 0.3983, 0.4563, 0.5721, 0.8214, 1.235", \
+            "0.4953, 0.5262, 0.5964, 0.7182, 0.9674, 1.381" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03218, 0.04658, 0.1019, 0.2585, 0.6173", \
-            "0.03234, 0.04672, 0.102, 0.2587, 0.6176", \
-            "0.03683, 0.05079, 0.1043, 0.2591, 0.6178", \
-            "0.06001, 0.07438, 0.1212, 0.2662, 0.6207", \
-            "0.08218, 0.0991, 0.1448, 0.2775, 0.6243" \
+            "0.03218, 0.04658, 0.1019, 0.2585, 0.6173, 1.216", \
+            "0.03234, 0.04672, 0.102, 0.2587, 0.6176, 1.216", \
+            "0.03683, 0.05079, 0.1043, 0.2591, 0.6178, 1.217", \
+            "0.06001, 0.07438, 0.1212, 0.2662, 0.6207, 1.219", \
+            "0.08218, 0.0991, 0.1448, 0.2775, 0.6243, 1.221" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.199, 0.2178, 0.2639, 0.3591, 0.5581", \
-            "0.2312, 0.2494, 0.2961, 0.3918, 0.5905", \
-            "0.3046, 0.3229, 0.3694, 0.4651, 0.6653", \
-            "0.4509, 0.4691, 0.5156, 0.611, 0.8103", \
-            "0.5639, 0.5825, 0.6296, 0.7255, 0.925" \
+            "0.199, 0.2178, 0.2639, 0.3591, 0.5581, 0.8905", \
+            "0.2312, 0.2494, 0.2961, 0.3918, 0.5905, 0.92", \
+            "0.3046, 0.3229, 0.3694, 0.4651, 0.6653, 0.9946", \
+            "0.4509, 0.4691, 0.5156, 0.611, 0.8103, 1.139", \
+            "0.5639, 0.5825, 0.6296, 0.7255, 0.925, 1.254" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03658, 0.04926, 0.09131, 0.2035, 0.4667", \
-            "0.03664, 0.04935, 0.0915, 0.2038, 0.4667", \
-            "0.03683, 0.04948, 0.09149, 0.2039, 0.4667", \
-            "0.03724, 0.04987, 0.09164, 0.2037, 0.4654", \
-            "0.03927, 0.05171, 0.09313, 0.2041, 0.4665" \
+            "0.03658, 0.04926, 0.09131, 0.2035, 0.4667, 0.9109", \
+            "0.03664, 0.04935, 0.0915, 0.2038, 0.4667, 0.9109", \
+            "0.03683, 0.04948, 0.09149, 0.2039, 0.4667, 0.911", \
+            "0.03724, 0.04987, 0.09164, 0.2037, 0.4654, 0.91", \
+            "0.03927, 0.05171, 0.09313, 0.2041, 0.4665, 0.9099" \
           );
         }
       }
@@ -148,73 +149,73 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1775, 0.1948, 0.2422, 0.3546, 0.6026", \
-            "0.2093, 0.2262, 0.2741, 0.3873, 0.6366", \
-            "0.2845, 0.3015, 0.3493, 0.4624, 0.7113", \
-            "0.4186, 0.4358, 0.4837, 0.5967, 0.8454", \
-            "0.5117, 0.5295, 0.5781, 0.6911, 0.9401" \
+            "0.1775, 0.1948, 0.2422, 0.3546, 0.6026, 1.018", \
+            "0.2093, 0.2262, 0.2741, 0.3873, 0.6366, 1.05", \
+            "0.2845, 0.3015, 0.3493, 0.4624, 0.7113, 1.125", \
+            "0.4186, 0.4358, 0.4837, 0.5967, 0.8454, 1.258", \
+            "0.5117, 0.5295, 0.5781, 0.6911, 0.9401, 1.353" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03173, 0.04631, 0.1019, 0.2585, 0.6173", \
-            "0.03181, 0.04641, 0.102, 0.2588, 0.6177", \
-            "0.03216, 0.04682, 0.1022, 0.2586, 0.6176", \
-            "0.03353, 0.04791, 0.1027, 0.2587, 0.6171", \
-            "0.03612, 0.05011, 0.104, 0.2591, 0.6173" \
+            "0.03173, 0.04631, 0.1019, 0.2585, 0.6173, 1.217", \
+            "0.03181, 0.04641, 0.102, 0.2588, 0.6177, 1.216", \
+            "0.03216, 0.04682, 0.1022, 0.2586, 0.6176, 1.217", \
+            "0.03353, 0.04791, 0.1027, 0.2587, 0.6171, 1.216", \
+            "0.03612, 0.05011, 0.104, 0.2591, 0.6173, 1.216" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.153, 0.1717, 0.218, 0.3129, 0.5109", \
-            "0.1768, 0.1951, 0.2417, 0.3371, 0.5367", \
-            "0.2421, 0.2613, 0.309, 0.405, 0.6049", \
-            "0.3884, 0.413, 0.4701, 0.573, 0.7753", \
-            "0.5013, 0.5309, 0.5983, 0.7097, 0.9143" \
+            "0.153, 0.1717, 0.218, 0.3129, 0.5109, 0.8415", \
+            "0.1768, 0.1951, 0.2417, 0.3371, 0.5367, 0.8661", \
+            "0.2421, 0.2613, 0.309, 0.405, 0.6049, 0.9343", \
+            "0.3884, 0.413, 0.4701, 0.573, 0.7753, 1.106", \
+            "0.5013, 0.5309, 0.5983, 0.7097, 0.9143, 1.245" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03675, 0.04937, 0.09129, 0.2035, 0.4667", \
-            "0.03682, 0.04947, 0.09155, 0.2036, 0.4668", \
-            "0.04072, 0.05319, 0.0938, 0.2047, 0.4668", \
-            "0.06215, 0.0753, 0.1139, 0.2178, 0.4738", \
-            "0.08345, 0.0982, 0.137, 0.2339, 0.4806" \
+            "0.03675, 0.04937, 0.09129, 0.2035, 0.4667, 0.9109", \
+            "0.03682, 0.04947, 0.09155, 0.2036, 0.4668, 0.9109", \
+            "0.04072, 0.05319, 0.0938, 0.2047, 0.4668, 0.9109", \
+            "0.06215, 0.0753, 0.1139, 0.2178, 0.4738, 0.9148", \
+            "0.08345, 0.0982, 0.137, 0.2339, 0.4806, 0.9188" \
           );
         }
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03119, 0.03162, 0.0321, 0.0316, 0.03045", \
-            "0.02926, 0.02941, 0.02951, 0.02984, 0.03095", \
-            "0.02917, 0.02929, 0.02964, 0.03, 0.03055", \
-            "0.03547, 0.03551, 0.03564, 0.03592, 0.03634", \
-            "0.04648, 0.04674, 0.04667, 0.04677, 0.04689" \
+            "0.03119, 0.03162, 0.0321, 0.0316, 0.03045, 0.03613", \
+            "0.02926, 0.02941, 0.02951, 0.02984, 0.03095, 0.03195", \
+            "0.02917, 0.02929, 0.02964, 0.03, 0.03055, 0.0314", \
+            "0.03547, 0.03551, 0.03564, 0.03592, 0.03634, 0.0365", \
+            "0.04648, 0.04674, 0.04667, 0.04677, 0.04689, 0.04715" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02996, 0.03053, 0.03104, 0.03056, 0.02841", \
-            "0.02811, 0.02824, 0.0284, 0.02866, 0.02959", \
-            "0.02807, 0.0282, 0.02858, 0.02896, 0.02952", \
-            "0.03445, 0.03449, 0.03465, 0.03497, 0.03536", \
-            "0.04554, 0.04576, 0.04571, 0.04586, 0.046" \
+            "0.02996, 0.03053, 0.03104, 0.03056, 0.02841, 0.03305", \
+            "0.02811, 0.02824, 0.0284, 0.02866, 0.02959, 0.03082", \
+            "0.02807, 0.0282, 0.02858, 0.02896, 0.02952, 0.0303", \
+            "0.03445, 0.03449, 0.03465, 0.03497, 0.03536, 0.0355", \
+            "0.04554, 0.04576, 0.04571, 0.04586, 0.046, 0.04626" \
           );
         }
       }
@@ -222,10 +223,10 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003544;
-      rise_capacitance : 0.003408;
-      rise_capacitance_range (0.001854, 0.004473);
-      fall_capacitance : 0.003679;
+      capacitance : 0.003636;
+      rise_capacitance : 0.003653;
+      rise_capacitance_range (0.002833, 0.004473);
+      fall_capacitance : 0.003618;
       fall_capacitance_range (0.002763, 0.004474);
       timing () {
         related_pin : "CK";
@@ -234,18 +235,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1965, 0.1225, 0.1165", \
-            "0.3145, 0.2365, 0.2245", \
-            "0.5045, 0.4225, 0.4005" \
+            "0.19, 0.1214, 0.116", \
+            "0.3075, 0.2346, 0.2247", \
+            "0.4936, 0.4208, 0.4001" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1539, 0.2219, 0.3929", \
-            "0.2629, 0.3089, 0.4509", \
-            "0.4409, 0.4569, 0.5909" \
+            "0.152, 0.221, 0.3921", \
+            "0.2612, 0.3093, 0.4512", \
+            "0.4405, 0.4562, 0.5903" \
           );
         }
       }
@@ -256,18 +257,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04525, 0.02075, 0.08375", \
-            "-0.1553, -0.07925, -0.005254", \
-            "-0.3093, -0.2273, -0.1333" \
+            "-0.04535, 0.01998, 0.08459", \
+            "-0.1552, -0.07962, -0.00443", \
+            "-0.3077, -0.2264, -0.1324" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09568, -0.1917, -0.3717", \
-            "-0.1937, -0.2677, -0.4277", \
-            "-0.3137, -0.3897, -0.5597" \
+            "-0.0953, -0.1922, -0.3713", \
+            "-0.1902, -0.2685, -0.4277", \
+            "-0.3116, -0.3899, -0.5602" \
           );
         }
       }
@@ -287,18 +288,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1215, 0.1995, 0.3755", \
-            "0.2355, 0.2845, 0.4305", \
-            "0.4095, 0.4265, 0.5645" \
+            "0.1189, 0.1977, 0.3748", \
+            "0.2332, 0.285, 0.4307", \
+            "0.4086, 0.4266, 0.5643" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1991, 0.1491, 0.1461", \
-            "0.3091, 0.2551, 0.2501", \
-            "0.4951, 0.4351, 0.4221" \
+            "0.195, 0.1471, 0.1451", \
+            "0.3022, 0.2542, 0.2502", \
+            "0.491, 0.435, 0.4224" \
           );
         }
       }
@@ -309,18 +310,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07499, -0.177, -0.355", \
-            "-0.177, -0.252, -0.41", \
-            "-0.305, -0.372, -0.538" \
+            "-0.07545, -0.176, -0.3559", \
+            "-0.1754, -0.2521, -0.4095", \
+            "-0.3048, -0.3714, -0.5382" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05301, 0.008988, 0.05899", \
-            "-0.157, -0.08801, -0.03001", \
-            "-0.295, -0.226, -0.157" \
+            "-0.05379, 0.007783, 0.06003", \
+            "-0.1538, -0.08821, -0.02997", \
+            "-0.2932, -0.2257, -0.1575" \
           );
         }
       }

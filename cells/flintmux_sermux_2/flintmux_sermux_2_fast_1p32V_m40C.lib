@@ -37,17 +37,17 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_sermux_2_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   lu_table_template (flintmux_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -57,13 +57,14 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
   }
   cell (flintmux_sermux_2) {
     area : 48.9888;
+    cell_footprint : "sermux";
     cell_leakage_power : 1231;
     leakage_power () {
       value : 1535;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1141;
+      value : 1140;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
@@ -79,7 +80,7 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 961.6;
+      value : 961.4;
       when : "D0&!D1&CK";
     }
     leakage_power () {
@@ -94,53 +95,53 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
       direction : "output";
       function : "(CK&IQD0)|(!CK&IQD1)";
       min_capacitance : 0.002;
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09351, 0.1073, 0.1414, 0.2148, 0.3726", \
-            "0.116, 0.1296, 0.1638, 0.2374, 0.3958", \
-            "0.1714, 0.1864, 0.2227, 0.2971, 0.4557", \
-            "0.2901, 0.3096, 0.3554, 0.4351, 0.5941", \
-            "0.384, 0.4065, 0.4614, 0.5505, 0.7125" \
+            "0.09351, 0.1073, 0.1414, 0.2148, 0.3726, 0.6352", \
+            "0.116, 0.1296, 0.1638, 0.2374, 0.3958, 0.658", \
+            "0.1714, 0.1864, 0.2227, 0.2971, 0.4557, 0.7179", \
+            "0.2901, 0.3096, 0.3554, 0.4351, 0.5941, 0.8563", \
+            "0.384, 0.4065, 0.4614, 0.5505, 0.7125, 0.9756" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02473, 0.03493, 0.06982, 0.1677, 0.3964", \
-            "0.02482, 0.03512, 0.06999, 0.1678, 0.3969", \
-            "0.03101, 0.04108, 0.07441, 0.1696, 0.397", \
-            "0.05271, 0.0639, 0.09557, 0.1812, 0.4015", \
-            "0.07397, 0.08585, 0.1204, 0.1996, 0.4113" \
+            "0.02473, 0.03493, 0.06982, 0.1677, 0.3964, 0.7806", \
+            "0.02482, 0.03512, 0.06999, 0.1678, 0.3969, 0.7806", \
+            "0.03101, 0.04108, 0.07441, 0.1696, 0.397, 0.7806", \
+            "0.05271, 0.0639, 0.09557, 0.1812, 0.4015, 0.783", \
+            "0.07397, 0.08585, 0.1204, 0.1996, 0.4113, 0.7881" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1462, 0.1609, 0.1954, 0.262, 0.3967", \
-            "0.1758, 0.1902, 0.225, 0.2916, 0.4251", \
-            "0.2272, 0.2416, 0.2761, 0.3431, 0.4778", \
-            "0.3284, 0.3428, 0.3776, 0.4446, 0.5791", \
-            "0.4085, 0.4233, 0.4588, 0.5262, 0.661" \
+            "0.1462, 0.1609, 0.1954, 0.262, 0.3967, 0.6178", \
+            "0.1758, 0.1902, 0.225, 0.2916, 0.4251, 0.6451", \
+            "0.2272, 0.2416, 0.2761, 0.3431, 0.4778, 0.6978", \
+            "0.3284, 0.3428, 0.3776, 0.4446, 0.5791, 0.7987", \
+            "0.4085, 0.4233, 0.4588, 0.5262, 0.661, 0.8808" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02878, 0.03836, 0.06774, 0.1436, 0.3219", \
-            "0.0288, 0.03843, 0.06789, 0.144, 0.3221", \
-            "0.02874, 0.03834, 0.06777, 0.1439, 0.3224", \
-            "0.02963, 0.03917, 0.06848, 0.1439, 0.3218", \
-            "0.03182, 0.04123, 0.0701, 0.1451, 0.3223" \
+            "0.02878, 0.03836, 0.06774, 0.1436, 0.3219, 0.6258", \
+            "0.0288, 0.03843, 0.06789, 0.144, 0.3221, 0.6257", \
+            "0.02874, 0.03834, 0.06777, 0.1439, 0.3224, 0.6258", \
+            "0.02963, 0.03917, 0.06848, 0.1439, 0.3218, 0.6249", \
+            "0.03182, 0.04123, 0.0701, 0.1451, 0.3223, 0.6253" \
           );
         }
       }
@@ -148,73 +149,73 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1286, 0.1424, 0.1764, 0.2497, 0.4079", \
-            "0.1582, 0.1718, 0.206, 0.2795, 0.437", \
-            "0.2074, 0.221, 0.2552, 0.3288, 0.4881", \
-            "0.2902, 0.3041, 0.3387, 0.4124, 0.5711", \
-            "0.3446, 0.3591, 0.3945, 0.4684, 0.627" \
+            "0.1286, 0.1424, 0.1764, 0.2497, 0.4079, 0.6724", \
+            "0.1582, 0.1718, 0.206, 0.2795, 0.437, 0.6992", \
+            "0.2074, 0.221, 0.2552, 0.3288, 0.4881, 0.7501", \
+            "0.2902, 0.3041, 0.3387, 0.4124, 0.5711, 0.833", \
+            "0.3446, 0.3591, 0.3945, 0.4684, 0.627, 0.8891" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02449, 0.03479, 0.06978, 0.1677, 0.3965", \
-            "0.02451, 0.03488, 0.06997, 0.1678, 0.3968", \
-            "0.02479, 0.03501, 0.06991, 0.1678, 0.3968", \
-            "0.02624, 0.03641, 0.07088, 0.168, 0.3965", \
-            "0.02868, 0.0388, 0.07256, 0.1688, 0.3969" \
+            "0.02449, 0.03479, 0.06978, 0.1677, 0.3965, 0.7806", \
+            "0.02451, 0.03488, 0.06997, 0.1678, 0.3968, 0.7806", \
+            "0.02479, 0.03501, 0.06991, 0.1678, 0.3968, 0.7806", \
+            "0.02624, 0.03641, 0.07088, 0.168, 0.3965, 0.78", \
+            "0.02868, 0.0388, 0.07256, 0.1688, 0.3969, 0.7803" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1154, 0.13, 0.1646, 0.2313, 0.3653", \
-            "0.1356, 0.15, 0.1848, 0.2517, 0.3863", \
-            "0.1884, 0.2038, 0.2404, 0.3086, 0.4435", \
-            "0.3014, 0.3203, 0.3649, 0.4401, 0.5777", \
-            "0.3893, 0.4108, 0.4629, 0.5472, 0.6902" \
+            "0.1154, 0.13, 0.1646, 0.2313, 0.3653, 0.5853", \
+            "0.1356, 0.15, 0.1848, 0.2517, 0.3863, 0.6061", \
+            "0.1884, 0.2038, 0.2404, 0.3086, 0.4435, 0.6635", \
+            "0.3014, 0.3203, 0.3649, 0.4401, 0.5777, 0.7982", \
+            "0.3893, 0.4108, 0.4629, 0.5472, 0.6902, 0.9122" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02888, 0.03841, 0.06775, 0.1437, 0.3219", \
-            "0.02894, 0.03852, 0.06789, 0.1439, 0.3224", \
-            "0.0346, 0.04396, 0.07247, 0.1464, 0.3227", \
-            "0.05544, 0.06513, 0.09311, 0.1615, 0.3311", \
-            "0.07604, 0.08613, 0.1158, 0.1812, 0.3441" \
+            "0.02888, 0.03841, 0.06775, 0.1437, 0.3219, 0.6258", \
+            "0.02894, 0.03852, 0.06789, 0.1439, 0.3224, 0.6258", \
+            "0.0346, 0.04396, 0.07247, 0.1464, 0.3227, 0.6258", \
+            "0.05544, 0.06513, 0.09311, 0.1615, 0.3311, 0.6305", \
+            "0.07604, 0.08613, 0.1158, 0.1812, 0.3441, 0.6375" \
           );
         }
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04375, 0.04368, 0.04407, 0.04408, 0.04375", \
-            "0.04197, 0.04188, 0.04238, 0.04316, 0.04323", \
-            "0.04547, 0.04511, 0.04544, 0.04601, 0.04621", \
-            "0.07028, 0.06929, 0.06881, 0.06887, 0.06916", \
-            "0.1075, 0.1064, 0.1049, 0.1042, 0.1044" \
+            "0.04375, 0.04368, 0.04407, 0.04408, 0.04375, 0.04407", \
+            "0.04197, 0.04188, 0.04238, 0.04316, 0.04323, 0.04275", \
+            "0.04547, 0.04511, 0.04544, 0.04601, 0.04621, 0.0465", \
+            "0.07028, 0.06929, 0.06881, 0.06887, 0.06916, 0.06947", \
+            "0.1075, 0.1064, 0.1049, 0.1042, 0.1044, 0.1046" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0425, 0.04223, 0.04242, 0.0426, 0.04208", \
-            "0.04069, 0.04031, 0.04076, 0.04142, 0.04039", \
-            "0.0443, 0.04363, 0.04389, 0.0445, 0.04453", \
-            "0.06928, 0.068, 0.06737, 0.06752, 0.06788", \
-            "0.1065, 0.1052, 0.1034, 0.1028, 0.1031" \
+            "0.0425, 0.04223, 0.04242, 0.0426, 0.04208, 0.0426", \
+            "0.04069, 0.04031, 0.04076, 0.04142, 0.04039, 0.04344", \
+            "0.0443, 0.04363, 0.04389, 0.0445, 0.04453, 0.04473", \
+            "0.06928, 0.068, 0.06737, 0.06752, 0.06788, 0.06827", \
+            "0.1065, 0.1052, 0.1034, 0.1028, 0.1031, 0.1032" \
           );
         }
       }
@@ -234,18 +235,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1345, 0.08747, 0.09247", \
-            "0.2225, 0.1815, 0.1805", \
-            "0.3665, 0.3075, 0.2965" \
+            "0.1293, 0.08707, 0.09143", \
+            "0.2204, 0.1822, 0.1793", \
+            "0.3576, 0.3059, 0.2947" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09697, 0.161, 0.277", \
-            "0.187, 0.227, 0.335", \
-            "0.309, 0.335, 0.463" \
+            "0.09659, 0.1617, 0.2777", \
+            "0.186, 0.227, 0.3332", \
+            "0.308, 0.3344, 0.4636" \
           );
         }
       }
@@ -256,18 +257,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03103, 0.01497, 0.06097", \
-            "-0.119, -0.06103, -0.008031", \
-            "-0.227, -0.157, -0.09203" \
+            "-0.03166, 0.01555, 0.06009", \
+            "-0.1189, -0.06148, -0.006946", \
+            "-0.2261, -0.159, -0.09224" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05948, -0.1455, -0.2675", \
-            "-0.1335, -0.2065, -0.3225", \
-            "-0.2055, -0.3045, -0.4505" \
+            "-0.05957, -0.1468, -0.2674", \
+            "-0.1288, -0.2072, -0.3227", \
+            "-0.2034, -0.3044, -0.4516" \
           );
         }
       }
@@ -287,18 +288,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08275, 0.1507, 0.2727", \
-            "0.1727, 0.2167, 0.3267", \
-            "0.3028, 0.3228, 0.4548" \
+            "0.08216, 0.1502, 0.2719", \
+            "0.1726, 0.2156, 0.3274", \
+            "0.2983, 0.3223, 0.4551" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1254, 0.1004, 0.1044", \
-            "0.2134, 0.1864, 0.1904", \
-            "0.3454, 0.3084, 0.3004" \
+            "0.123, 0.09926, 0.1058", \
+            "0.2113, 0.1862, 0.19", \
+            "0.3436, 0.3074, 0.3005" \
           );
         }
       }
@@ -309,18 +310,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05172, -0.1377, -0.2617", \
-            "-0.1297, -0.1977, -0.3157", \
-            "-0.2157, -0.2957, -0.4437" \
+            "-0.05294, -0.1376, -0.2618", \
+            "-0.1285, -0.1972, -0.3162", \
+            "-0.216, -0.2958, -0.4439" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03362, 0.006383, 0.03438", \
-            "-0.1156, -0.06662, -0.03262", \
-            "-0.2056, -0.1566, -0.1166" \
+            "-0.03354, 0.006459, 0.03465", \
+            "-0.1118, -0.0671, -0.03349", \
+            "-0.2053, -0.1586, -0.117" \
           );
         }
       }

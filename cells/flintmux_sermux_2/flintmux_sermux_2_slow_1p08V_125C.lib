@@ -37,17 +37,17 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_sermux_2_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   lu_table_template (flintmux_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -57,6 +57,7 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
   }
   cell (flintmux_sermux_2) {
     area : 48.9888;
+    cell_footprint : "sermux";
     cell_leakage_power : 2892;
     leakage_power () {
       value : 2427;
@@ -94,53 +95,53 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
       direction : "output";
       function : "(CK&IQD0)|(!CK&IQD1)";
       min_capacitance : 0.002;
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.201, 0.2525, 0.3323, 0.5099, 0.9005", \
-            "0.2511, 0.2831, 0.3635, 0.542, 0.9323", \
-            "0.3346, 0.3665, 0.4468, 0.6256, 1.016", \
-            "0.5882, 0.6288, 0.7193, 0.9013, 1.292", \
-            "0.8014, 0.8521, 0.9588, 1.147, 1.537" \
+            "0.201, 0.2525, 0.3323, 0.5099, 0.9005, 1.548", \
+            "0.2511, 0.2831, 0.3635, 0.542, 0.9323, 1.58", \
+            "0.3346, 0.3665, 0.4468, 0.6256, 1.016, 1.664", \
+            "0.5882, 0.6288, 0.7193, 0.9013, 1.292, 1.939", \
+            "0.8014, 0.8521, 0.9588, 1.147, 1.537, 2.185" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05765, 0.08023, 0.1637, 0.4021, 0.9559", \
-            "0.05746, 0.08038, 0.1642, 0.4026, 0.956", \
-            "0.05767, 0.0806, 0.1645, 0.4026, 0.9558", \
-            "0.08706, 0.1087, 0.1833, 0.4102, 0.958", \
-            "0.1221, 0.146, 0.2149, 0.4249, 0.9638" \
+            "0.05765, 0.08023, 0.1637, 0.4021, 0.9559, 1.882", \
+            "0.05746, 0.08038, 0.1642, 0.4026, 0.956, 1.882", \
+            "0.05767, 0.0806, 0.1645, 0.4026, 0.9558, 1.882", \
+            "0.08706, 0.1087, 0.1833, 0.4102, 0.958, 1.882", \
+            "0.1221, 0.146, 0.2149, 0.4249, 0.9638, 1.886" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.3543, 0.3909, 0.4738, 0.6373, 0.9732", \
-            "0.3867, 0.4224, 0.5064, 0.6713, 1.007", \
-            "0.4823, 0.5179, 0.6019, 0.7663, 1.102", \
-            "0.6976, 0.7331, 0.8166, 0.9798, 1.315", \
-            "0.8678, 0.9034, 0.9872, 1.151, 1.486" \
+            "0.3543, 0.3909, 0.4738, 0.6373, 0.9732, 1.525", \
+            "0.3867, 0.4224, 0.5064, 0.6713, 1.007, 1.558", \
+            "0.4823, 0.5179, 0.6019, 0.7663, 1.102, 1.653", \
+            "0.6976, 0.7331, 0.8166, 0.9798, 1.315, 1.867", \
+            "0.8678, 0.9034, 0.9872, 1.151, 1.486, 2.036" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06974, 0.09206, 0.162, 0.3462, 0.7801", \
-            "0.0699, 0.09221, 0.1624, 0.3468, 0.7802", \
-            "0.06992, 0.09224, 0.1626, 0.3466, 0.7803", \
-            "0.06993, 0.09219, 0.1622, 0.3456, 0.7797", \
-            "0.07099, 0.09312, 0.1629, 0.3463, 0.7785" \
+            "0.06974, 0.09206, 0.162, 0.3462, 0.7801, 1.516", \
+            "0.0699, 0.09221, 0.1624, 0.3468, 0.7802, 1.517", \
+            "0.06992, 0.09224, 0.1626, 0.3466, 0.7803, 1.517", \
+            "0.06993, 0.09219, 0.1622, 0.3456, 0.7797, 1.517", \
+            "0.07099, 0.09312, 0.1629, 0.3463, 0.7785, 1.515" \
           );
         }
       }
@@ -148,73 +149,73 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.3094, 0.3421, 0.4216, 0.5997, 0.9909", \
-            "0.3415, 0.3735, 0.4539, 0.6327, 1.023", \
-            "0.4397, 0.4717, 0.5522, 0.7312, 1.121", \
-            "0.6497, 0.6819, 0.7623, 0.9408, 1.331", \
-            "0.8021, 0.8347, 0.9155, 1.094, 1.484" \
+            "0.3094, 0.3421, 0.4216, 0.5997, 0.9909, 1.639", \
+            "0.3415, 0.3735, 0.4539, 0.6327, 1.023, 1.671", \
+            "0.4397, 0.4717, 0.5522, 0.7312, 1.121, 1.769", \
+            "0.6497, 0.6819, 0.7623, 0.9408, 1.331, 1.979", \
+            "0.8021, 0.8347, 0.9155, 1.094, 1.484, 2.131" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05678, 0.0799, 0.1637, 0.4022, 0.9556", \
-            "0.05699, 0.08008, 0.1639, 0.4027, 0.9556", \
-            "0.05698, 0.08018, 0.1639, 0.4026, 0.956", \
-            "0.05798, 0.08101, 0.1645, 0.402, 0.9556", \
-            "0.06001, 0.08274, 0.1652, 0.4025, 0.9549" \
+            "0.05678, 0.0799, 0.1637, 0.4022, 0.9556, 1.882", \
+            "0.05699, 0.08008, 0.1639, 0.4027, 0.9556, 1.882", \
+            "0.05698, 0.08018, 0.1639, 0.4026, 0.956, 1.882", \
+            "0.05798, 0.08101, 0.1645, 0.402, 0.9556, 1.882", \
+            "0.06001, 0.08274, 0.1652, 0.4025, 0.9549, 1.881" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2752, 0.3144, 0.3975, 0.5607, 0.8959", \
-            "0.306, 0.3416, 0.4256, 0.5892, 0.9244", \
-            "0.3831, 0.4187, 0.5025, 0.6665, 1.002", \
-            "0.6221, 0.6641, 0.7574, 0.9278, 1.265", \
-            "0.8181, 0.868, 0.9752, 1.155, 1.495" \
+            "0.2752, 0.3144, 0.3975, 0.5607, 0.8959, 1.447", \
+            "0.306, 0.3416, 0.4256, 0.5892, 0.9244, 1.476", \
+            "0.3831, 0.4187, 0.5025, 0.6665, 1.002, 1.553", \
+            "0.6221, 0.6641, 0.7574, 0.9278, 1.265, 1.816", \
+            "0.8181, 0.868, 0.9752, 1.155, 1.495, 2.048" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06988, 0.09215, 0.162, 0.3463, 0.7802", \
-            "0.06995, 0.09223, 0.1624, 0.3467, 0.7802", \
-            "0.07, 0.09239, 0.1627, 0.3467, 0.7803", \
-            "0.09647, 0.118, 0.1834, 0.3596, 0.7848", \
-            "0.1304, 0.153, 0.2155, 0.3805, 0.7959" \
+            "0.06988, 0.09215, 0.162, 0.3463, 0.7802, 1.517", \
+            "0.06995, 0.09223, 0.1624, 0.3467, 0.7802, 1.517", \
+            "0.07, 0.09239, 0.1627, 0.3467, 0.7803, 1.517", \
+            "0.09647, 0.118, 0.1834, 0.3596, 0.7848, 1.517", \
+            "0.1304, 0.153, 0.2155, 0.3805, 0.7959, 1.524" \
           );
         }
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02696, 0.02963, 0.02952, 0.02997, 0.03333", \
-            "0.02711, 0.02741, 0.02789, 0.02878, 0.02811", \
-            "0.02643, 0.0266, 0.027, 0.02744, 0.02806", \
-            "0.02821, 0.02824, 0.02851, 0.02889, 0.02918", \
-            "0.03228, 0.03214, 0.03238, 0.03264, 0.03285" \
+            "0.02696, 0.02963, 0.02952, 0.02997, 0.03333, 0.04103", \
+            "0.02711, 0.02741, 0.02789, 0.02878, 0.02811, 0.03039", \
+            "0.02643, 0.0266, 0.027, 0.02744, 0.02806, 0.02813", \
+            "0.02821, 0.02824, 0.02851, 0.02889, 0.02918, 0.02956", \
+            "0.03228, 0.03214, 0.03238, 0.03264, 0.03285, 0.03315" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02569, 0.02861, 0.02847, 0.02884, 0.03236", \
-            "0.02604, 0.02631, 0.02684, 0.02784, 0.02738", \
-            "0.02539, 0.0255, 0.02596, 0.02649, 0.02701", \
-            "0.02725, 0.0272, 0.02748, 0.02791, 0.02821", \
-            "0.03136, 0.03113, 0.03135, 0.03165, 0.03189" \
+            "0.02569, 0.02861, 0.02847, 0.02884, 0.03236, 0.03962", \
+            "0.02604, 0.02631, 0.02684, 0.02784, 0.02738, 0.02925", \
+            "0.02539, 0.0255, 0.02596, 0.02649, 0.02701, 0.02704", \
+            "0.02725, 0.0272, 0.02748, 0.02791, 0.02821, 0.02855", \
+            "0.03136, 0.03113, 0.03135, 0.03165, 0.03189, 0.03218" \
           );
         }
       }
@@ -234,18 +235,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2909, 0.1909, 0.1189", \
-            "0.4129, 0.3149, 0.2409", \
-            "0.6749, 0.5769, 0.4949" \
+            "0.2866, 0.1894, 0.1171", \
+            "0.4087, 0.3136, 0.2393", \
+            "0.6721, 0.577, 0.4938" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2418, 0.2978, 0.5358", \
-            "0.3558, 0.4058, 0.6058", \
-            "0.6118, 0.6258, 0.7838" \
+            "0.2391, 0.2976, 0.5347", \
+            "0.3545, 0.4066, 0.605", \
+            "0.6115, 0.6247, 0.7839" \
           );
         }
       }
@@ -256,18 +257,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, 0.01042, 0.1054", \
-            "-0.2016, -0.1096, -0.002578", \
-            "-0.4236, -0.3266, -0.1956" \
+            "-0.07768, 0.008768, 0.1051", \
+            "-0.2006, -0.11, -0.001368", \
+            "-0.4209, -0.3257, -0.1958" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.15, -0.248, -0.501", \
-            "-0.262, -0.344, -0.565", \
-            "-0.45, -0.514, -0.731" \
+            "-0.1502, -0.2473, -0.5016", \
+            "-0.2602, -0.3431, -0.5651", \
+            "-0.447, -0.514, -0.7296" \
           );
         }
       }
@@ -287,18 +288,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1939, 0.2689, 0.5149", \
-            "0.3179, 0.3789, 0.5849", \
-            "0.5709, 0.5939, 0.7619" \
+            "0.1925, 0.2689, 0.5152", \
+            "0.316, 0.3797, 0.5839", \
+            "0.5708, 0.5939, 0.7607" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3103, 0.2303, 0.1723", \
-            "0.4243, 0.3423, 0.2863", \
-            "0.6843, 0.5983, 0.5323" \
+            "0.306, 0.2271, 0.1707", \
+            "0.42, 0.3411, 0.2847", \
+            "0.6804, 0.599, 0.5332" \
           );
         }
       }
@@ -309,18 +310,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1228, -0.2308, -0.4848", \
-            "-0.2428, -0.3288, -0.5508", \
-            "-0.4408, -0.5008, -0.7168" \
+            "-0.1228, -0.231, -0.486", \
+            "-0.2421, -0.3282, -0.5508", \
+            "-0.4386, -0.5006, -0.7157" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08663, 0.001371, 0.08737", \
-            "-0.2016, -0.1116, -0.01763", \
-            "-0.4036, -0.3136, -0.2066" \
+            "-0.08701, 0.0009403, 0.08773", \
+            "-0.2, -0.1111, -0.01762", \
+            "-0.4007, -0.3141, -0.2058" \
           );
         }
       }

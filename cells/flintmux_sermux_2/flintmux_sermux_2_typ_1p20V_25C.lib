@@ -37,17 +37,17 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_sermux_2_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   lu_table_template (flintmux_constraint_3x3) {
     variable_1 : constrained_pin_transition;
@@ -57,9 +57,10 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
   }
   cell (flintmux_sermux_2) {
     area : 48.9888;
+    cell_footprint : "sermux";
     cell_leakage_power : 605.7;
     leakage_power () {
-      value : 649.6;
+      value : 649.5;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
@@ -75,7 +76,7 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 631.2;
+      value : 631.1;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
@@ -83,7 +84,7 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 597.2;
+      value : 597.1;
       when : "D0&D1&!CK";
     }
     leakage_power () {
@@ -94,53 +95,53 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       direction : "output";
       function : "(CK&IQD0)|(!CK&IQD1)";
       min_capacitance : 0.002;
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.136, 0.1574, 0.2084, 0.322, 0.5693", \
-            "0.1638, 0.1841, 0.2354, 0.3497, 0.5986", \
-            "0.2373, 0.2586, 0.3106, 0.4249, 0.674", \
-            "0.4146, 0.4434, 0.5066, 0.625, 0.874", \
-            "0.5557, 0.5904, 0.6671, 0.7931, 1.042" \
+            "0.136, 0.1574, 0.2084, 0.322, 0.5693, 0.9839", \
+            "0.1638, 0.1841, 0.2354, 0.3497, 0.5986, 1.012", \
+            "0.2373, 0.2586, 0.3106, 0.4249, 0.674, 1.087", \
+            "0.4146, 0.4434, 0.5066, 0.625, 0.874, 1.287", \
+            "0.5557, 0.5904, 0.6671, 0.7931, 1.042, 1.455" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03583, 0.05087, 0.105, 0.2594, 0.6174", \
-            "0.03597, 0.05092, 0.1053, 0.2595, 0.6176", \
-            "0.04009, 0.05451, 0.1069, 0.26, 0.6177", \
-            "0.06647, 0.082, 0.1285, 0.2696, 0.6211", \
-            "0.09289, 0.1105, 0.157, 0.2847, 0.6262" \
+            "0.03583, 0.05087, 0.105, 0.2594, 0.6174, 1.216", \
+            "0.03597, 0.05092, 0.1053, 0.2595, 0.6176, 1.216", \
+            "0.04009, 0.05451, 0.1069, 0.26, 0.6177, 1.217", \
+            "0.06647, 0.082, 0.1285, 0.2696, 0.6211, 1.218", \
+            "0.09289, 0.1105, 0.157, 0.2847, 0.6262, 1.221" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2243, 0.2474, 0.2993, 0.3992, 0.6003", \
-            "0.2569, 0.2793, 0.3318, 0.432, 0.6328", \
-            "0.3309, 0.3533, 0.4057, 0.5063, 0.7083", \
-            "0.4783, 0.5006, 0.5528, 0.6529, 0.854", \
-            "0.5934, 0.616, 0.6686, 0.769, 0.9704" \
+            "0.2243, 0.2474, 0.2993, 0.3992, 0.6003, 0.9329", \
+            "0.2569, 0.2793, 0.3318, 0.432, 0.6328, 0.9627", \
+            "0.3309, 0.3533, 0.4057, 0.5063, 0.7083, 1.038", \
+            "0.4783, 0.5006, 0.5528, 0.6529, 0.854, 1.183", \
+            "0.5934, 0.616, 0.6686, 0.769, 0.9704, 1.3" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04401, 0.0581, 0.101, 0.2119, 0.4722", \
-            "0.04409, 0.05819, 0.1013, 0.2124, 0.4725", \
-            "0.04419, 0.05823, 0.1014, 0.2124, 0.4725", \
-            "0.04436, 0.05841, 0.1013, 0.2115, 0.4711", \
-            "0.04586, 0.05975, 0.1022, 0.2124, 0.4717" \
+            "0.04401, 0.0581, 0.101, 0.2119, 0.4722, 0.9151", \
+            "0.04409, 0.05819, 0.1013, 0.2124, 0.4725, 0.9154", \
+            "0.04419, 0.05823, 0.1014, 0.2124, 0.4725, 0.9155", \
+            "0.04436, 0.05841, 0.1013, 0.2115, 0.4711, 0.9146", \
+            "0.04586, 0.05975, 0.1022, 0.2124, 0.4717, 0.9142" \
           );
         }
       }
@@ -148,73 +149,73 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
         related_pin : "CK";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1928, 0.2136, 0.2645, 0.3782, 0.6263", \
-            "0.2249, 0.2451, 0.2966, 0.4112, 0.6606", \
-            "0.3011, 0.3215, 0.3729, 0.4873, 0.7366", \
-            "0.4371, 0.4576, 0.5091, 0.6233, 0.8723", \
-            "0.5328, 0.5539, 0.6061, 0.7205, 0.9695" \
+            "0.1928, 0.2136, 0.2645, 0.3782, 0.6263, 1.042", \
+            "0.2249, 0.2451, 0.2966, 0.4112, 0.6606, 1.074", \
+            "0.3011, 0.3215, 0.3729, 0.4873, 0.7366, 1.15", \
+            "0.4371, 0.4576, 0.5091, 0.6233, 0.8723, 1.285", \
+            "0.5328, 0.5539, 0.6061, 0.7205, 0.9695, 1.383" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03547, 0.05064, 0.105, 0.2593, 0.6173", \
-            "0.03552, 0.05078, 0.1052, 0.2596, 0.6177", \
-            "0.03605, 0.0511, 0.1052, 0.2597, 0.6177", \
-            "0.03699, 0.0519, 0.1058, 0.2594, 0.6169", \
-            "0.03945, 0.05413, 0.1072, 0.26, 0.6172" \
+            "0.03547, 0.05064, 0.105, 0.2593, 0.6173, 1.216", \
+            "0.03552, 0.05078, 0.1052, 0.2596, 0.6177, 1.217", \
+            "0.03605, 0.0511, 0.1052, 0.2597, 0.6177, 1.217", \
+            "0.03699, 0.0519, 0.1058, 0.2594, 0.6169, 1.216", \
+            "0.03945, 0.05413, 0.1072, 0.26, 0.6172, 1.216" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1787, 0.2015, 0.2535, 0.3532, 0.5534", \
-            "0.2027, 0.2251, 0.2775, 0.3777, 0.5791", \
-            "0.2718, 0.2945, 0.3471, 0.4475, 0.649", \
-            "0.4401, 0.4686, 0.5317, 0.6399, 0.8443", \
-            "0.5733, 0.6066, 0.6807, 0.7981, 1.006" \
+            "0.1787, 0.2015, 0.2535, 0.3532, 0.5534, 0.8842", \
+            "0.2027, 0.2251, 0.2775, 0.3777, 0.5791, 0.9089", \
+            "0.2718, 0.2945, 0.3471, 0.4475, 0.649, 0.9789", \
+            "0.4401, 0.4686, 0.5317, 0.6399, 0.8443, 1.175", \
+            "0.5733, 0.6066, 0.6807, 0.7981, 1.006, 1.336" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04414, 0.05817, 0.101, 0.2119, 0.4722", \
-            "0.0442, 0.05824, 0.1011, 0.2122, 0.4724", \
-            "0.04696, 0.06031, 0.1022, 0.2125, 0.4726", \
-            "0.07204, 0.08618, 0.126, 0.2287, 0.4807", \
-            "0.09791, 0.113, 0.153, 0.2483, 0.4903" \
+            "0.04414, 0.05817, 0.101, 0.2119, 0.4722, 0.9154", \
+            "0.0442, 0.05824, 0.1011, 0.2122, 0.4724, 0.9153", \
+            "0.04696, 0.06031, 0.1022, 0.2125, 0.4726, 0.9155", \
+            "0.07204, 0.08618, 0.126, 0.2287, 0.4807, 0.9192", \
+            "0.09791, 0.113, 0.153, 0.2483, 0.4903, 0.9246" \
           );
         }
       }
       internal_power () {
         related_pin : "CK";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03534, 0.03584, 0.03629, 0.03673, 0.0372", \
-            "0.03357, 0.0338, 0.03412, 0.03467, 0.03469", \
-            "0.03356, 0.03369, 0.03412, 0.03471, 0.0352", \
-            "0.04016, 0.03999, 0.04014, 0.04053, 0.04095", \
-            "0.05201, 0.0514, 0.05114, 0.05127, 0.05149" \
+            "0.03534, 0.03584, 0.03629, 0.03673, 0.0372, 0.03998", \
+            "0.03357, 0.0338, 0.03412, 0.03467, 0.03469, 0.03666", \
+            "0.03356, 0.03369, 0.03412, 0.03471, 0.0352, 0.03601", \
+            "0.04016, 0.03999, 0.04014, 0.04053, 0.04095, 0.04124", \
+            "0.05201, 0.0514, 0.05114, 0.05127, 0.05149, 0.05154" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03347, 0.03455, 0.03497, 0.03547, 0.03476", \
-            "0.03231, 0.03242, 0.03278, 0.03315, 0.03291", \
-            "0.03236, 0.03237, 0.03281, 0.03345, 0.03397", \
-            "0.0391, 0.03877, 0.0389, 0.03933, 0.03978", \
-            "0.05103, 0.05027, 0.04994, 0.05012, 0.05036" \
+            "0.03347, 0.03455, 0.03497, 0.03547, 0.03476, 0.03782", \
+            "0.03231, 0.03242, 0.03278, 0.03315, 0.03291, 0.0352", \
+            "0.03236, 0.03237, 0.03281, 0.03345, 0.03397, 0.03464", \
+            "0.0391, 0.03877, 0.0389, 0.03933, 0.03978, 0.04002", \
+            "0.05103, 0.05027, 0.04994, 0.05012, 0.05036, 0.05043" \
           );
         }
       }
@@ -234,18 +235,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.1132, 0.09724", \
-            "0.3112, 0.2272, 0.2062", \
-            "0.4972, 0.4132, 0.3812" \
+            "0.189, 0.1121, 0.09716", \
+            "0.3022, 0.2273, 0.2067", \
+            "0.4901, 0.4123, 0.3817" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1526, 0.2206, 0.3916", \
-            "0.2616, 0.3096, 0.4506", \
-            "0.4396, 0.4556, 0.5906" \
+            "0.1517, 0.2206, 0.3919", \
+            "0.261, 0.3089, 0.4498", \
+            "0.4379, 0.4551, 0.5895" \
           );
         }
       }
@@ -256,18 +257,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04525, 0.02075, 0.08475", \
-            "-0.1573, -0.08025, -0.005254", \
-            "-0.3113, -0.2283, -0.1343" \
+            "-0.04533, 0.02004, 0.085", \
+            "-0.1559, -0.08, -0.003778", \
+            "-0.3106, -0.2276, -0.1332" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09568, -0.1937, -0.3737", \
-            "-0.1937, -0.2697, -0.4297", \
-            "-0.3137, -0.3937, -0.5637" \
+            "-0.09594, -0.1939, -0.3749", \
+            "-0.1897, -0.2702, -0.4291", \
+            "-0.3123, -0.3927, -0.564" \
           );
         }
       }
@@ -287,18 +288,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1215, 0.1995, 0.3755", \
-            "0.2355, 0.2845, 0.4305", \
-            "0.4095, 0.4265, 0.5645" \
+            "0.1189, 0.1977, 0.3748", \
+            "0.2332, 0.2844, 0.4306", \
+            "0.4084, 0.4269, 0.5641" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1952, 0.1372, 0.1312", \
-            "0.3032, 0.2452, 0.2352", \
-            "0.4892, 0.4252, 0.4052" \
+            "0.1922, 0.1371, 0.1304", \
+            "0.3007, 0.2443, 0.2345", \
+            "0.4869, 0.4255, 0.4056" \
           );
         }
       }
@@ -309,18 +310,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07758, -0.1786, -0.3586", \
-            "-0.1776, -0.2546, -0.4126", \
-            "-0.3116, -0.3766, -0.5426" \
+            "-0.07742, -0.1777, -0.3584", \
+            "-0.1762, -0.2543, -0.4126", \
+            "-0.3097, -0.3758, -0.5424" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05301, 0.008988, 0.06099", \
-            "-0.157, -0.08801, -0.02801", \
-            "-0.296, -0.225, -0.157" \
+            "-0.05242, 0.007687, 0.06057", \
+            "-0.1539, -0.0874, -0.02944", \
+            "-0.2943, -0.2257, -0.1575" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_tbuf_1_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_1) {
     area : 16.3296;
+    cell_footprint : "tbuf";
     cell_leakage_power : 250.9;
     leakage_power () {
       value : 478.1;
@@ -71,55 +72,60 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
     pin (Y) {
       direction : "output";
       function : "A";
-      three_state : "TE_B";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      three_state : "TE_B";
+      max_capacitance : 0.3;
+      capacitance : 0.003237;
+      rise_capacitance : 0.003292;
+      rise_capacitance_range (0.00306, 0.003524);
+      fall_capacitance : 0.003182;
+      fall_capacitance_range (0.00306, 0.003304);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04211, 0.06011, 0.1199, 0.275, 0.6227", \
-            "0.06544, 0.08286, 0.1431, 0.2989, 0.6468", \
-            "0.09986, 0.1178, 0.1774, 0.3338, 0.6827", \
-            "0.1611, 0.1854, 0.2482, 0.405, 0.7539", \
-            "0.206, 0.2348, 0.307, 0.467, 0.8195" \
+            "0.04211, 0.06011, 0.1199, 0.275, 0.6227, 1.203", \
+            "0.06544, 0.08286, 0.1431, 0.2989, 0.6468, 1.227", \
+            "0.09986, 0.1178, 0.1774, 0.3338, 0.6827, 1.263", \
+            "0.1611, 0.1854, 0.2482, 0.405, 0.7539, 1.334", \
+            "0.206, 0.2348, 0.307, 0.467, 0.8195, 1.4" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0187, 0.04052, 0.1227, 0.342, 0.8353", \
-            "0.01999, 0.04106, 0.1228, 0.3422, 0.8355", \
-            "0.02663, 0.04428, 0.1238, 0.3426, 0.8354", \
-            "0.04441, 0.06279, 0.1318, 0.3462, 0.8368", \
-            "0.06192, 0.08223, 0.148, 0.3563, 0.8432" \
+            "0.0187, 0.04052, 0.1227, 0.342, 0.8353, 1.657", \
+            "0.01999, 0.04106, 0.1228, 0.3422, 0.8355, 1.657", \
+            "0.02663, 0.04428, 0.1238, 0.3426, 0.8354, 1.657", \
+            "0.04441, 0.06279, 0.1318, 0.3462, 0.8368, 1.658", \
+            "0.06192, 0.08223, 0.148, 0.3563, 0.8432, 1.66" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04197, 0.05548, 0.09873, 0.2104, 0.4607", \
-            "0.0658, 0.07949, 0.1233, 0.2363, 0.4855", \
-            "0.09851, 0.1137, 0.1579, 0.2709, 0.5218", \
-            "0.1525, 0.1732, 0.2236, 0.3377, 0.5891", \
-            "0.1875, 0.2123, 0.2722, 0.3918, 0.6482" \
+            "0.04197, 0.05548, 0.09873, 0.2104, 0.4607, 0.8782", \
+            "0.0658, 0.07949, 0.1233, 0.2363, 0.4855, 0.9028", \
+            "0.09851, 0.1137, 0.1579, 0.2709, 0.5218, 0.9391", \
+            "0.1525, 0.1732, 0.2236, 0.3377, 0.5891, 1.007", \
+            "0.1875, 0.2123, 0.2722, 0.3918, 0.6482, 1.067" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01424, 0.02895, 0.08557, 0.2372, 0.5784", \
-            "0.01623, 0.03021, 0.08588, 0.2377, 0.5787", \
-            "0.02308, 0.03518, 0.08783, 0.2385, 0.5789", \
-            "0.04121, 0.05404, 0.09929, 0.2438, 0.5814", \
-            "0.05919, 0.0735, 0.1181, 0.2563, 0.5907" \
+            "0.01424, 0.02895, 0.08557, 0.2372, 0.5784, 1.147", \
+            "0.01623, 0.03021, 0.08588, 0.2377, 0.5787, 1.147", \
+            "0.02308, 0.03518, 0.08783, 0.2385, 0.5789, 1.147", \
+            "0.04121, 0.05404, 0.09929, 0.2438, 0.5814, 1.148", \
+            "0.05919, 0.0735, 0.1181, 0.2563, 0.5907, 1.153" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02666, 0.04238, 0.1006, 0.2551, 0.6032", \
-            "0.04226, 0.06301, 0.1232, 0.2781, 0.6262", \
-            "0.04418, 0.08482, 0.1762, 0.3422, 0.6909", \
-            "-0.08149, 0.02159, 0.2279, 0.519, 0.9417", \
-            "-0.343, -0.1733, 0.1585, 0.6015, 1.175" \
+            "0.02666, 0.04238, 0.1006, 0.2551, 0.6032, 1.183", \
+            "0.04226, 0.06301, 0.1232, 0.2781, 0.6262, 1.206", \
+            "0.04418, 0.08482, 0.1762, 0.3422, 0.6909, 1.271", \
+            "-0.08149, 0.02159, 0.2279, 0.519, 0.9417, 1.528", \
+            "-0.343, -0.1733, 0.1585, 0.6015, 1.175, 1.859" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01875, 0.04039, 0.1228, 0.3422, 0.8358", \
-            "0.028, 0.04753, 0.124, 0.3428, 0.8358", \
-            "0.05944, 0.08474, 0.1574, 0.3506, 0.8359", \
-            "0.1648, 0.2099, 0.3137, 0.5089, 0.9129", \
-            "0.2844, 0.3503, 0.4932, 0.7268, 1.141" \
+            "0.01875, 0.04039, 0.1228, 0.3422, 0.8358, 1.658", \
+            "0.028, 0.04753, 0.124, 0.3428, 0.8358, 1.658", \
+            "0.05944, 0.08474, 0.1574, 0.3506, 0.8359, 1.658", \
+            "0.1648, 0.2099, 0.3137, 0.5089, 0.9129, 1.673", \
+            "0.2844, 0.3503, 0.4932, 0.7268, 1.141, 1.813" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03881, 0.05095, 0.09326, 0.2049, 0.4556", \
-            "0.06012, 0.07276, 0.1156, 0.2283, 0.478", \
-            "0.08673, 0.1009, 0.1445, 0.2573, 0.5085", \
-            "0.1274, 0.1476, 0.1973, 0.3119, 0.5636", \
-            "0.1481, 0.175, 0.2343, 0.3541, 0.6097" \
+            "0.03881, 0.05095, 0.09326, 0.2049, 0.4556, 0.8728", \
+            "0.06012, 0.07276, 0.1156, 0.2283, 0.478, 0.8953", \
+            "0.08673, 0.1009, 0.1445, 0.2573, 0.5085, 0.9259", \
+            "0.1274, 0.1476, 0.1973, 0.3119, 0.5636, 0.9814", \
+            "0.1481, 0.175, 0.2343, 0.3541, 0.6097, 1.029" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01407, 0.02907, 0.08561, 0.2373, 0.5787", \
-            "0.01491, 0.02982, 0.08588, 0.2377, 0.5789", \
-            "0.01778, 0.03184, 0.08669, 0.2382, 0.579", \
-            "0.0281, 0.04188, 0.09262, 0.2406, 0.58", \
-            "0.03965, 0.05431, 0.1031, 0.2473, 0.5851" \
+            "0.01407, 0.02907, 0.08561, 0.2373, 0.5787, 1.148", \
+            "0.01491, 0.02982, 0.08588, 0.2377, 0.5789, 1.147", \
+            "0.01778, 0.03184, 0.08669, 0.2382, 0.579, 1.148", \
+            "0.0281, 0.04188, 0.09262, 0.2406, 0.58, 1.148", \
+            "0.03965, 0.05431, 0.1031, 0.2473, 0.5851, 1.15" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02975, 0.02975, 0.02975, 0.02975, 0.02975", \
-            "0.04978, 0.04978, 0.04978, 0.04978, 0.04978", \
-            "0.07064, 0.07064, 0.07064, 0.07064, 0.07064", \
-            "0.1107, 0.1107, 0.1107, 0.1107, 0.1107", \
-            "0.1389, 0.1389, 0.1389, 0.1389, 0.1389" \
+            "0.02975, 0.02975, 0.02975, 0.02975, 0.02975, 0.02975", \
+            "0.04978, 0.04978, 0.04978, 0.04978, 0.04978, 0.04978", \
+            "0.07064, 0.07064, 0.07064, 0.07064, 0.07064, 0.07064", \
+            "0.1107, 0.1107, 0.1107, 0.1107, 0.1107, 0.1107", \
+            "0.1389, 0.1389, 0.1389, 0.1389, 0.1389, 0.1389" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01492, 0.01492, 0.01492, 0.01492, 0.01492", \
-            "0.03153, 0.03153, 0.03153, 0.03153, 0.03153", \
-            "0.05923, 0.05923, 0.05923, 0.05923, 0.05923", \
-            "0.1458, 0.1458, 0.1458, 0.1458, 0.1458", \
-            "0.2423, 0.2423, 0.2423, 0.2423, 0.2423" \
+            "0.01492, 0.01492, 0.01492, 0.01492, 0.01492, 0.01492", \
+            "0.03153, 0.03153, 0.03153, 0.03153, 0.03153, 0.03153", \
+            "0.05923, 0.05923, 0.05923, 0.05923, 0.05923, 0.05923", \
+            "0.1458, 0.1458, 0.1458, 0.1458, 0.1458, 0.1458", \
+            "0.2423, 0.2423, 0.2423, 0.2423, 0.2423, 0.2423" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01692, 0.01692, 0.01692, 0.01692, 0.01692", \
-            "0.02249, 0.02249, 0.02249, 0.02249, 0.02249", \
-            "0.04467, 0.04467, 0.04467, 0.04467, 0.04467", \
-            "0.1357, 0.1357, 0.1357, 0.1357, 0.1357", \
-            "0.2678, 0.2678, 0.2678, 0.2678, 0.2678" \
+            "0.01692, 0.01692, 0.01692, 0.01692, 0.01692, 0.01692", \
+            "0.02249, 0.02249, 0.02249, 0.02249, 0.02249, 0.02249", \
+            "0.04467, 0.04467, 0.04467, 0.04467, 0.04467, 0.04467", \
+            "0.1357, 0.1357, 0.1357, 0.1357, 0.1357, 0.1357", \
+            "0.2678, 0.2678, 0.2678, 0.2678, 0.2678, 0.2678" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02279, 0.02279, 0.02279, 0.02279, 0.02279", \
-            "0.07783, 0.07783, 0.07783, 0.07783, 0.07783", \
-            "0.2491, 0.2491, 0.2491, 0.2491, 0.2491", \
-            "0.9386, 0.9386, 0.9386, 0.9386, 0.9386", \
-            "1.868, 1.868, 1.868, 1.868, 1.868" \
+            "0.02279, 0.02279, 0.02279, 0.02279, 0.02279, 0.02279", \
+            "0.07783, 0.07783, 0.07783, 0.07783, 0.07783, 0.07783", \
+            "0.2491, 0.2491, 0.2491, 0.2491, 0.2491, 0.2491", \
+            "0.9386, 0.9386, 0.9386, 0.9386, 0.9386, 0.9386", \
+            "1.868, 1.868, 1.868, 1.868, 1.868, 1.868" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004924, 0.005286, 0.005345, 0.005516, 0.005802", \
-            "0.004674, 0.004972, 0.005472, 0.006233, 0.005769", \
-            "0.006725, 0.006825, 0.007165, 0.007662, 0.007906", \
-            "0.01782, 0.01761, 0.01761, 0.01781, 0.01808", \
-            "0.03379, 0.03319, 0.03286, 0.03286, 0.03303" \
+            "0.004924, 0.005286, 0.005345, 0.005516, 0.005802, 0.005895", \
+            "0.004674, 0.004972, 0.005472, 0.006233, 0.005769, 0.005809", \
+            "0.006725, 0.006825, 0.007165, 0.007662, 0.007906, 0.007966", \
+            "0.01782, 0.01761, 0.01761, 0.01781, 0.01808, 0.01821", \
+            "0.03379, 0.03319, 0.03286, 0.03286, 0.03303, 0.03316" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0124, 0.01276, 0.01307, 0.01286, 0.01258", \
-            "0.01226, 0.0126, 0.01308, 0.01319, 0.01335", \
-            "0.01445, 0.0146, 0.01498, 0.01543, 0.01564", \
-            "0.02576, 0.02545, 0.02551, 0.02579, 0.02599", \
-            "0.04184, 0.04111, 0.04075, 0.04086, 0.04106" \
+            "0.0124, 0.01276, 0.01307, 0.01286, 0.01258, 0.01295", \
+            "0.01226, 0.0126, 0.01308, 0.01319, 0.01335, 0.01321", \
+            "0.01445, 0.0146, 0.01498, 0.01543, 0.01564, 0.01561", \
+            "0.02576, 0.02545, 0.02551, 0.02579, 0.02599, 0.02601", \
+            "0.04184, 0.04111, 0.04075, 0.04086, 0.04106, 0.04116" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01734, 0.01721, 0.01699, 0.01722, 0.01739", \
-            "0.01759, 0.01763, 0.01748, 0.01773, 0.01801", \
-            "0.01996, 0.01989, 0.01996, 0.02016, 0.02016", \
-            "0.03099, 0.03096, 0.03094, 0.03094, 0.03094", \
-            "0.04629, 0.04627, 0.04622, 0.0462, 0.04621" \
+            "0.01734, 0.01721, 0.01699, 0.01722, 0.01739, 0.01739", \
+            "0.01759, 0.01763, 0.01748, 0.01773, 0.01801, 0.01801", \
+            "0.01996, 0.01989, 0.01996, 0.02016, 0.02016, 0.02016", \
+            "0.03099, 0.03096, 0.03094, 0.03094, 0.03094, 0.03094", \
+            "0.04629, 0.04627, 0.04622, 0.0462, 0.04621, 0.0462" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01725, 0.01716, 0.01722, 0.01706, 0.01719", \
-            "0.01755, 0.01755, 0.01766, 0.01861, 0.01755", \
-            "0.01989, 0.01988, 0.01988, 0.02014, 0.02025", \
-            "0.03082, 0.03083, 0.03083, 0.03082, 0.03093", \
-            "0.04605, 0.04604, 0.04607, 0.04604, 0.04606" \
+            "0.01725, 0.01716, 0.01722, 0.01706, 0.01719, 0.01724", \
+            "0.01755, 0.01755, 0.01766, 0.01861, 0.01755, 0.01755", \
+            "0.01989, 0.01988, 0.01988, 0.02014, 0.02025, 0.02025", \
+            "0.03082, 0.03083, 0.03083, 0.03082, 0.03093, 0.03093", \
+            "0.04605, 0.04604, 0.04607, 0.04604, 0.04606, 0.04606" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_tbuf_16_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_16) {
     area : 83.4624;
+    cell_footprint : "tbuf";
     cell_leakage_power : 3232;
     leakage_power () {
       value : 5259;
@@ -71,55 +72,60 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
     pin (Y) {
       direction : "output";
       function : "A";
-      three_state : "TE_B";
       min_capacitance : 0.016;
-      max_capacitance : 2.4;
+      three_state : "TE_B";
+      max_capacitance : 4.8;
+      capacitance : 0.01386;
+      rise_capacitance : 0.01386;
+      rise_capacitance_range (0.01385, 0.01386);
+      fall_capacitance : 0.01386;
+      fall_capacitance_range (0.01385, 0.01386);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06274, 0.08281, 0.1501, 0.3251, 0.7178", \
-            "0.09365, 0.1136, 0.181, 0.3557, 0.7477", \
-            "0.1469, 0.1682, 0.236, 0.4116, 0.8044", \
-            "0.2482, 0.2722, 0.3432, 0.5177, 0.9098", \
-            "0.3247, 0.3515, 0.4267, 0.6017, 0.9932" \
+            "0.06274, 0.08282, 0.1501, 0.3249, 0.7177, 1.372", \
+            "0.09365, 0.1136, 0.181, 0.3558, 0.7477, 1.402", \
+            "0.1469, 0.1682, 0.236, 0.4116, 0.8044, 1.459", \
+            "0.2482, 0.2722, 0.3432, 0.5177, 0.9098, 1.564", \
+            "0.3247, 0.3515, 0.4267, 0.6017, 0.9932, 1.647" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02304, 0.04679, 0.1398, 0.391, 0.9565", \
-            "0.02349, 0.04703, 0.1398, 0.3911, 0.9566", \
-            "0.02873, 0.05103, 0.1408, 0.3915, 0.9566", \
-            "0.04364, 0.06494, 0.1481, 0.3923, 0.9568", \
-            "0.05778, 0.07968, 0.1601, 0.3966, 0.9578" \
+            "0.02304, 0.04679, 0.1398, 0.391, 0.9564, 1.899", \
+            "0.02349, 0.04703, 0.1398, 0.3914, 0.9565, 1.899", \
+            "0.02873, 0.05103, 0.1408, 0.3914, 0.9566, 1.899", \
+            "0.04364, 0.06494, 0.1481, 0.3923, 0.9568, 1.899", \
+            "0.05778, 0.07968, 0.1601, 0.3966, 0.9578, 1.899" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06856, 0.08549, 0.1359, 0.2637, 0.5506", \
-            "0.09832, 0.115, 0.1658, 0.2927, 0.5779", \
-            "0.1499, 0.1679, 0.2204, 0.3492, 0.6347", \
-            "0.2425, 0.2642, 0.3214, 0.4507, 0.7357", \
-            "0.3079, 0.3329, 0.3955, 0.5275, 0.8123" \
+            "0.06856, 0.08549, 0.1359, 0.2637, 0.5486, 1.024", \
+            "0.09832, 0.115, 0.1658, 0.2927, 0.5779, 1.053", \
+            "0.1499, 0.1679, 0.2204, 0.3489, 0.6343, 1.109", \
+            "0.2425, 0.2642, 0.3214, 0.4507, 0.7357, 1.211", \
+            "0.3079, 0.3329, 0.3955, 0.5275, 0.8123, 1.287" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02058, 0.03816, 0.1025, 0.2768, 0.6701", \
-            "0.02086, 0.03852, 0.1027, 0.2773, 0.6702", \
-            "0.0253, 0.04262, 0.1046, 0.2776, 0.6701", \
-            "0.04063, 0.05725, 0.1146, 0.2802, 0.6707", \
-            "0.05544, 0.07318, 0.1282, 0.287, 0.6722" \
+            "0.02058, 0.03816, 0.1025, 0.2768, 0.6702, 1.325", \
+            "0.02086, 0.03852, 0.1027, 0.2771, 0.6702, 1.325", \
+            "0.0253, 0.04262, 0.1046, 0.2776, 0.6702, 1.325", \
+            "0.04063, 0.05725, 0.1146, 0.2802, 0.6707, 1.325", \
+            "0.05544, 0.07318, 0.1282, 0.287, 0.6722, 1.326" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01734, 0.03452, 0.101, 0.2752, 0.6667", \
-            "0.02909, 0.06092, 0.13, 0.3038, 0.6953", \
-            "0.01906, 0.08608, 0.2081, 0.3914, 0.7827", \
-            "-0.1407, 0.02188, 0.3059, 0.6678, 1.131", \
-            "-0.4404, -0.1739, 0.2714, 0.8272, 1.513" \
+            "0.01734, 0.03452, 0.101, 0.2752, 0.6668, 1.319", \
+            "0.02909, 0.06092, 0.13, 0.3038, 0.6953, 1.347", \
+            "0.01906, 0.08608, 0.2081, 0.3914, 0.7827, 1.435", \
+            "-0.1407, 0.02188, 0.3059, 0.6678, 1.131, 1.783", \
+            "-0.4404, -0.1739, 0.2714, 0.8272, 1.513, 2.247" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0124, 0.04087, 0.1384, 0.391, 0.9566", \
-            "0.02948, 0.05549, 0.1395, 0.3914, 0.9566", \
-            "0.06556, 0.1115, 0.1887, 0.3983, 0.9565", \
-            "0.1814, 0.2593, 0.4091, 0.6246, 1.039", \
-            "0.3092, 0.4223, 0.6385, 0.9325, 1.35" \
+            "0.0124, 0.04087, 0.1384, 0.391, 0.9566, 1.899", \
+            "0.02948, 0.05549, 0.1395, 0.3914, 0.9566, 1.899", \
+            "0.06556, 0.1115, 0.1887, 0.3983, 0.9565, 1.899", \
+            "0.1814, 0.2593, 0.4091, 0.6246, 1.039, 1.903", \
+            "0.3092, 0.4223, 0.6385, 0.9325, 1.35, 2.059" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04198, 0.05805, 0.1075, 0.2345, 0.5198", \
-            "0.06914, 0.08622, 0.1358, 0.2631, 0.5476", \
-            "0.1068, 0.1289, 0.1808, 0.3083, 0.5927", \
-            "0.1644, 0.2004, 0.2646, 0.3938, 0.6785", \
-            "0.1967, 0.246, 0.3269, 0.464, 0.753" \
+            "0.04198, 0.05805, 0.1075, 0.2345, 0.5193, 0.9937", \
+            "0.06914, 0.08622, 0.1358, 0.2631, 0.5476, 1.022", \
+            "0.1068, 0.1289, 0.1808, 0.3083, 0.5927, 1.067", \
+            "0.1644, 0.2004, 0.2646, 0.3938, 0.6785, 1.152", \
+            "0.1967, 0.246, 0.3269, 0.464, 0.753, 1.228" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.041, 0.03883, 0.1021, 0.2768, 0.6702", \
-            "0.02766, 0.03998, 0.1025, 0.2773, 0.6701", \
-            "0.03648, 0.04712, 0.1043, 0.2771, 0.6702", \
-            "0.0653, 0.07529, 0.1209, 0.282, 0.671", \
-            "0.09393, 0.1046, 0.1473, 0.2976, 0.6792" \
+            "0.041, 0.03883, 0.1021, 0.2768, 0.6702, 1.325", \
+            "0.02766, 0.03998, 0.1025, 0.2773, 0.6701, 1.325", \
+            "0.03648, 0.04712, 0.1043, 0.2771, 0.6702, 1.325", \
+            "0.0653, 0.07529, 0.1209, 0.282, 0.671, 1.325", \
+            "0.09393, 0.1046, 0.1473, 0.2976, 0.6792, 1.328" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02691, 0.02691, 0.02691, 0.02691, 0.02691", \
-            "0.04979, 0.04979, 0.04979, 0.04979, 0.04979", \
-            "0.08301, 0.08301, 0.08301, 0.08301, 0.08301", \
-            "0.1398, 0.1398, 0.1398, 0.1398, 0.1398", \
-            "0.1782, 0.1782, 0.1782, 0.1782, 0.1782" \
+            "0.02691, 0.02691, 0.02691, 0.02691, 0.02691, 0.02691", \
+            "0.04979, 0.04979, 0.04979, 0.04979, 0.04979, 0.04979", \
+            "0.08301, 0.08301, 0.08301, 0.08301, 0.08301, 0.08301", \
+            "0.1398, 0.1398, 0.1398, 0.1398, 0.1398, 0.1398", \
+            "0.1782, 0.1782, 0.1782, 0.1782, 0.1782, 0.1782" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0154, 0.0154, 0.0154, 0.0154, 0.0154", \
-            "0.03667, 0.03667, 0.03667, 0.03667, 0.03667", \
-            "0.08764, 0.08764, 0.08764, 0.08764, 0.08764", \
-            "0.2388, 0.2388, 0.2388, 0.2388, 0.2388", \
-            "0.4091, 0.4091, 0.4091, 0.4091, 0.4091" \
+            "0.0154, 0.0154, 0.0154, 0.0154, 0.0154, 0.0154", \
+            "0.03667, 0.03667, 0.03667, 0.03667, 0.03667, 0.03667", \
+            "0.08764, 0.08764, 0.08764, 0.08764, 0.08764, 0.08764", \
+            "0.2388, 0.2388, 0.2388, 0.2388, 0.2388, 0.2388", \
+            "0.4091, 0.4091, 0.4091, 0.4091, 0.4091, 0.4091" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.005342, 0.005342, 0.005342, 0.005342, 0.005342", \
-            "0.005861, 0.005861, 0.005861, 0.005861, 0.005861", \
-            "0.01178, 0.01178, 0.01178, 0.01178, 0.01178", \
-            "0.04574, 0.04574, 0.04574, 0.04574, 0.04574", \
-            "0.09308, 0.09308, 0.09308, 0.09308, 0.09308" \
+            "0.005342, 0.005342, 0.005342, 0.005342, 0.005342, 0.005342", \
+            "0.005861, 0.005861, 0.005861, 0.005861, 0.005861, 0.005861", \
+            "0.01178, 0.01178, 0.01178, 0.01178, 0.01178, 0.01178", \
+            "0.04574, 0.04574, 0.04574, 0.04574, 0.04574, 0.04574", \
+            "0.09308, 0.09308, 0.09308, 0.09308, 0.09308, 0.09308" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01617, 0.01617, 0.01617, 0.01617, 0.01617", \
-            "0.07455, 0.07455, 0.07455, 0.07455, 0.07455", \
-            "0.2536, 0.2536, 0.2536, 0.2536, 0.2536", \
-            "0.981, 0.981, 0.981, 0.981, 0.981", \
-            "1.952, 1.952, 1.952, 1.952, 1.952" \
+            "0.01617, 0.01617, 0.01617, 0.01617, 0.01617, 0.01617", \
+            "0.07455, 0.07455, 0.07455, 0.07455, 0.07455, 0.07455", \
+            "0.2536, 0.2536, 0.2536, 0.2536, 0.2536, 0.2536", \
+            "0.981, 0.981, 0.981, 0.981, 0.981, 0.981", \
+            "1.952, 1.952, 1.952, 1.952, 1.952, 1.952" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1314, 0.1369, 0.1487, 0.1405, 0.1413", \
-            "0.1311, 0.1333, 0.1374, 0.1375, 0.1361", \
-            "0.1427, 0.1431, 0.1448, 0.1438, 0.1461", \
-            "0.2251, 0.218, 0.2129, 0.2125, 0.2127", \
-            "0.3475, 0.3339, 0.3194, 0.3131, 0.3104" \
+            "0.1314, 0.1369, 0.1487, 0.1392, 0.1396, 0.1412", \
+            "0.1311, 0.1333, 0.1374, 0.1374, 0.136, 0.1366", \
+            "0.1427, 0.1431, 0.1448, 0.1451, 0.1461, 0.1469", \
+            "0.2251, 0.218, 0.2129, 0.2125, 0.2127, 0.2133", \
+            "0.3475, 0.3339, 0.3194, 0.3131, 0.3104, 0.3101" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1694, 0.167, 0.1666, 0.1769, 0.1786", \
-            "0.167, 0.169, 0.172, 0.1823, 0.1657", \
-            "0.182, 0.1818, 0.1839, 0.1867, 0.186", \
-            "0.2696, 0.2617, 0.2555, 0.254, 0.2547", \
-            "0.3945, 0.38, 0.3638, 0.3568, 0.3547" \
+            "0.1694, 0.167, 0.1666, 0.1769, 0.1557, 0.1746", \
+            "0.167, 0.169, 0.172, 0.1832, 0.1685, 0.1733", \
+            "0.182, 0.1818, 0.1839, 0.1841, 0.1853, 0.1844", \
+            "0.2696, 0.2617, 0.2555, 0.254, 0.2547, 0.2535", \
+            "0.3945, 0.38, 0.3638, 0.3568, 0.3547, 0.3536" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07544, 0.07566, 0.07543, 0.07652, 0.07637", \
-            "0.0749, 0.07547, 0.07634, 0.07723, 0.07752", \
-            "0.0822, 0.08141, 0.08116, 0.08117, 0.08142", \
-            "0.1117, 0.1085, 0.1063, 0.1057, 0.1059", \
-            "0.1477, 0.1455, 0.1421, 0.1406, 0.1399" \
+            "0.07544, 0.07566, 0.07543, 0.07652, 0.07687, 0.07708", \
+            "0.0749, 0.07547, 0.07634, 0.07723, 0.07752, 0.07847", \
+            "0.0822, 0.08141, 0.08116, 0.08117, 0.08142, 0.08173", \
+            "0.1117, 0.1085, 0.1063, 0.1057, 0.1059, 0.1062", \
+            "0.1477, 0.1455, 0.1421, 0.1406, 0.1399, 0.1398" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07331, 0.07451, 0.07283, 0.07428, 0.07491", \
-            "0.07285, 0.07332, 0.07414, 0.07411, 0.07473", \
-            "0.07731, 0.07794, 0.07883, 0.07932, 0.08021", \
-            "0.1, 0.1008, 0.102, 0.1031, 0.1038", \
-            "0.1335, 0.1344, 0.1355, 0.1366, 0.1375" \
+            "0.07331, 0.07451, 0.07283, 0.07428, 0.07483, 0.07539", \
+            "0.07285, 0.07332, 0.07414, 0.07411, 0.07473, 0.07516", \
+            "0.07731, 0.07794, 0.07883, 0.07932, 0.08021, 0.08064", \
+            "0.1, 0.1008, 0.102, 0.1031, 0.1038, 0.1042", \
+            "0.1335, 0.1344, 0.1355, 0.1366, 0.1375, 0.1381" \
           );
         }
       }

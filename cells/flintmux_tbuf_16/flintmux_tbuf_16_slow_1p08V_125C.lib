@@ -37,20 +37,21 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_tbuf_16_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_16) {
     area : 83.4624;
+    cell_footprint : "tbuf";
     cell_leakage_power : 6380;
     leakage_power () {
       value : 11630;
@@ -71,55 +72,60 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     pin (Y) {
       direction : "output";
       function : "A";
-      three_state : "TE_B";
       min_capacitance : 0.016;
-      max_capacitance : 2.4;
+      three_state : "TE_B";
+      max_capacitance : 4.8;
+      capacitance : 0.01449;
+      rise_capacitance : 0.01449;
+      rise_capacitance_range (0.01448, 0.0145);
+      fall_capacitance : 0.01449;
+      fall_capacitance_range (0.01449, 0.0145);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1421, 0.1906, 0.3569, 0.793, 1.774", \
-            "0.1774, 0.2258, 0.3928, 0.8295, 1.809", \
-            "0.2744, 0.323, 0.4904, 0.9276, 1.907", \
-            "0.485, 0.5405, 0.7099, 1.147, 2.126", \
-            "0.6448, 0.7079, 0.8846, 1.32, 2.299" \
+            "0.1421, 0.1906, 0.3569, 0.7926, 1.774, 3.405", \
+            "0.1774, 0.2258, 0.3927, 0.829, 1.808, 3.44", \
+            "0.2744, 0.323, 0.4904, 0.9276, 1.907, 3.539", \
+            "0.485, 0.5405, 0.7099, 1.147, 2.126, 3.758", \
+            "0.6448, 0.7079, 0.8846, 1.32, 2.299, 3.93" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05005, 0.1086, 0.3357, 0.9453, 2.317", \
-            "0.05017, 0.1088, 0.336, 0.9454, 2.317", \
-            "0.05234, 0.1096, 0.3358, 0.9453, 2.317", \
-            "0.0712, 0.1247, 0.3392, 0.9455, 2.317", \
-            "0.09376, 0.1462, 0.3493, 0.9464, 2.317" \
+            "0.05005, 0.1086, 0.3357, 0.9453, 2.317, 4.602", \
+            "0.05017, 0.1088, 0.3359, 0.9454, 2.317, 4.601", \
+            "0.05234, 0.1096, 0.3358, 0.9453, 2.317, 4.602", \
+            "0.0712, 0.1247, 0.3392, 0.9455, 2.317, 4.602", \
+            "0.09376, 0.1462, 0.3493, 0.9464, 2.317, 4.602" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1538, 0.1952, 0.3165, 0.6278, 1.324", \
-            "0.1889, 0.2285, 0.3516, 0.6634, 1.359", \
-            "0.2855, 0.3256, 0.4492, 0.7611, 1.457", \
-            "0.4978, 0.5447, 0.6746, 0.9874, 1.683", \
-            "0.6559, 0.7108, 0.8492, 1.163, 1.859" \
+            "0.1538, 0.1952, 0.3165, 0.6278, 1.324, 2.481", \
+            "0.1889, 0.2285, 0.3514, 0.6627, 1.358, 2.516", \
+            "0.2855, 0.3256, 0.4492, 0.7611, 1.457, 2.614", \
+            "0.4978, 0.5447, 0.6746, 0.9874, 1.683, 2.841", \
+            "0.6559, 0.7108, 0.8492, 1.163, 1.859, 3.017" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04521, 0.08687, 0.2394, 0.6512, 1.579", \
-            "0.0453, 0.08715, 0.2397, 0.6514, 1.579", \
-            "0.04694, 0.08832, 0.2399, 0.6514, 1.579", \
-            "0.06395, 0.1043, 0.248, 0.6525, 1.579", \
-            "0.08607, 0.1261, 0.2618, 0.6556, 1.58" \
+            "0.04521, 0.08687, 0.2394, 0.6512, 1.579, 3.124", \
+            "0.0453, 0.08715, 0.2399, 0.6514, 1.579, 3.124", \
+            "0.04694, 0.08832, 0.2399, 0.6514, 1.579, 3.124", \
+            "0.06395, 0.1043, 0.248, 0.6525, 1.579, 3.124", \
+            "0.08607, 0.1261, 0.2618, 0.6556, 1.58, 3.125" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03205, 0.07193, 0.2282, 0.6353, 1.549", \
-            "0.06162, 0.1048, 0.2607, 0.6679, 1.582", \
-            "0.0982, 0.1869, 0.3601, 0.7672, 1.681", \
-            "0.08799, 0.3041, 0.6787, 1.163, 2.077", \
-            "-0.0358, 0.3076, 0.9043, 1.632, 2.605" \
+            "0.03205, 0.07193, 0.2282, 0.635, 1.549, 3.072", \
+            "0.06162, 0.1048, 0.2607, 0.6679, 1.582, 3.105", \
+            "0.0982, 0.1869, 0.3601, 0.7672, 1.681, 3.204", \
+            "0.08799, 0.3041, 0.6787, 1.163, 2.077, 3.6", \
+            "-0.0358, 0.3076, 0.9043, 1.632, 2.605, 4.127" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02711, 0.09775, 0.3325, 0.9454, 2.317", \
-            "0.04121, 0.1009, 0.3326, 0.9453, 2.317", \
-            "0.09025, 0.1593, 0.3456, 0.9454, 2.317", \
-            "0.237, 0.3792, 0.5865, 1.033, 2.317", \
-            "0.4104, 0.6132, 0.9047, 1.347, 2.423" \
+            "0.02711, 0.09775, 0.3325, 0.9454, 2.317, 4.602", \
+            "0.04121, 0.1009, 0.3326, 0.9453, 2.317, 4.602", \
+            "0.09025, 0.1593, 0.3456, 0.9454, 2.317, 4.602", \
+            "0.237, 0.3792, 0.5865, 1.033, 2.317, 4.602", \
+            "0.4104, 0.6132, 0.9047, 1.347, 2.423, 4.602" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0943, 0.1308, 0.2486, 0.5528, 1.236", \
-            "0.1281, 0.1654, 0.283, 0.5876, 1.27", \
-            "0.2132, 0.2542, 0.3725, 0.6769, 1.359", \
-            "0.3685, 0.4289, 0.5559, 0.8599, 1.541", \
-            "0.4728, 0.553, 0.6971, 1, 1.681" \
+            "0.0943, 0.1308, 0.2486, 0.5528, 1.236, 2.372", \
+            "0.1281, 0.1654, 0.283, 0.5876, 1.27, 2.407", \
+            "0.2132, 0.2542, 0.3725, 0.6769, 1.359, 2.496", \
+            "0.3685, 0.4289, 0.5559, 0.8599, 1.541, 2.677", \
+            "0.4728, 0.553, 0.6971, 1, 1.681, 2.816" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1037, 0.08842, 0.2388, 0.6512, 1.579", \
-            "0.05867, 0.08805, 0.2392, 0.6514, 1.579", \
-            "0.06349, 0.09373, 0.2399, 0.6513, 1.579", \
-            "0.1075, 0.1295, 0.2521, 0.6535, 1.579", \
-            "0.1533, 0.1741, 0.2774, 0.6587, 1.581" \
+            "0.1037, 0.08842, 0.2388, 0.6512, 1.579, 3.125", \
+            "0.05867, 0.08805, 0.2392, 0.6514, 1.579, 3.125", \
+            "0.06349, 0.09373, 0.2399, 0.6513, 1.579, 3.125", \
+            "0.1075, 0.1295, 0.2521, 0.6535, 1.579, 3.125", \
+            "0.1533, 0.1741, 0.2774, 0.6587, 1.581, 3.124" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05048, 0.05048, 0.05048, 0.05048, 0.05048", \
-            "0.08494, 0.08494, 0.08494, 0.08494, 0.08494", \
-            "0.1454, 0.1454, 0.1454, 0.1454, 0.1454", \
-            "0.2621, 0.2621, 0.2621, 0.2621, 0.2621", \
-            "0.3411, 0.3411, 0.3411, 0.3411, 0.3411" \
+            "0.05048, 0.05048, 0.05048, 0.05048, 0.05048, 0.05048", \
+            "0.08494, 0.08494, 0.08494, 0.08494, 0.08494, 0.08494", \
+            "0.1454, 0.1454, 0.1454, 0.1454, 0.1454, 0.1454", \
+            "0.2621, 0.2621, 0.2621, 0.2621, 0.2621, 0.2621", \
+            "0.3411, 0.3411, 0.3411, 0.3411, 0.3411, 0.3411" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02821, 0.02821, 0.02821, 0.02821, 0.02821", \
-            "0.04904, 0.04904, 0.04904, 0.04904, 0.04904", \
-            "0.1105, 0.1105, 0.1105, 0.1105, 0.1105", \
-            "0.2996, 0.2996, 0.2996, 0.2996, 0.2996", \
-            "0.4969, 0.4969, 0.4969, 0.4969, 0.4969" \
+            "0.02821, 0.02821, 0.02821, 0.02821, 0.02821, 0.02821", \
+            "0.04904, 0.04904, 0.04904, 0.04904, 0.04904, 0.04904", \
+            "0.1105, 0.1105, 0.1105, 0.1105, 0.1105, 0.1105", \
+            "0.2996, 0.2996, 0.2996, 0.2996, 0.2996, 0.2996", \
+            "0.4969, 0.4969, 0.4969, 0.4969, 0.4969, 0.4969" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01524, 0.01524, 0.01524, 0.01524, 0.01524", \
-            "0.006587, 0.006587, 0.006587, 0.006587, 0.006587", \
-            "-0.006848, -0.006848, -0.006848, -0.006848, -0.006848", \
-            "-0.05165, -0.05165, -0.05165, -0.05165, -0.05165", \
-            "-0.108, -0.108, -0.108, -0.108, -0.108" \
+            "0.01524, 0.01524, 0.01524, 0.01524, 0.01524, 0.01524", \
+            "0.006587, 0.006587, 0.006587, 0.006587, 0.006587, 0.006587", \
+            "-0.006848, -0.006848, -0.006848, -0.006848, -0.006848, -0.006848", \
+            "-0.05165, -0.05165, -0.05165, -0.05165, -0.05165, -0.05165", \
+            "-0.108, -0.108, -0.108, -0.108, -0.108, -0.108" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02367, 0.02367, 0.02367, 0.02367, 0.02367", \
-            "0.07474, 0.07474, 0.07474, 0.07474, 0.07474", \
-            "0.2384, 0.2384, 0.2384, 0.2384, 0.2384", \
-            "0.9025, 0.9025, 0.9025, 0.9025, 0.9025", \
-            "1.791, 1.791, 1.791, 1.791, 1.791" \
+            "0.02367, 0.02367, 0.02367, 0.02367, 0.02367, 0.02367", \
+            "0.07474, 0.07474, 0.07474, 0.07474, 0.07474, 0.07474", \
+            "0.2384, 0.2384, 0.2384, 0.2384, 0.2384, 0.2384", \
+            "0.9025, 0.9025, 0.9025, 0.9025, 0.9025, 0.9025", \
+            "1.791, 1.791, 1.791, 1.791, 1.791, 1.791" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08283, 0.08644, 0.08717, 0.09021, 0.09343", \
-            "0.08283, 0.08934, 0.08394, 0.08523, 0.08592", \
-            "0.08074, 0.08213, 0.08476, 0.08541, 0.08634", \
-            "0.08704, 0.08772, 0.08927, 0.09103, 0.09227", \
-            "0.1008, 0.1003, 0.101, 0.1025, 0.1037" \
+            "0.08283, 0.08644, 0.08717, 0.08764, 0.08884, 0.08927", \
+            "0.08283, 0.08934, 0.08565, 0.08628, 0.08698, 0.08742", \
+            "0.08074, 0.08213, 0.08474, 0.08539, 0.08632, 0.08685", \
+            "0.08704, 0.08772, 0.08927, 0.09103, 0.09227, 0.09297", \
+            "0.1008, 0.1003, 0.101, 0.1025, 0.1037, 0.1045" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1007, 0.1081, 0.1086, 0.109, 0.09461", \
-            "0.1015, 0.1103, 0.1092, 0.1067, 0.1056", \
-            "0.1015, 0.1034, 0.1065, 0.1076, 0.1073", \
-            "0.1091, 0.1097, 0.1116, 0.1137, 0.1148", \
-            "0.1237, 0.1228, 0.1232, 0.1246, 0.126" \
+            "0.1007, 0.1081, 0.1086, 0.109, 0.093, 0.07762", \
+            "0.1015, 0.1103, 0.1085, 0.1021, 0.1055, 0.1092", \
+            "0.1015, 0.1034, 0.1065, 0.1076, 0.1074, 0.1071", \
+            "0.1091, 0.1097, 0.1116, 0.1137, 0.1148, 0.1156", \
+            "0.1237, 0.1228, 0.1232, 0.1246, 0.126, 0.1264" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04695, 0.04775, 0.04848, 0.04873, 0.04926", \
-            "0.04562, 0.04696, 0.04766, 0.04841, 0.04899", \
-            "0.04637, 0.04714, 0.04796, 0.04848, 0.04898", \
-            "0.0507, 0.05044, 0.05044, 0.05095, 0.0515", \
-            "0.05662, 0.05565, 0.05523, 0.05518, 0.05558" \
+            "0.04695, 0.04775, 0.04848, 0.049, 0.04959, 0.05004", \
+            "0.04562, 0.04696, 0.04767, 0.04841, 0.04899, 0.04943", \
+            "0.04637, 0.04714, 0.04796, 0.04848, 0.04898, 0.04938", \
+            "0.0507, 0.05044, 0.05044, 0.05095, 0.0515, 0.05193", \
+            "0.05662, 0.05565, 0.05523, 0.05518, 0.0556, 0.05597" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04576, 0.04864, 0.04297, 0.04845, 0.0489", \
-            "0.04637, 0.04635, 0.04701, 0.04762, 0.04829", \
-            "0.0459, 0.04647, 0.04737, 0.0483, 0.04901", \
-            "0.04803, 0.04865, 0.04967, 0.05057, 0.05122", \
-            "0.05232, 0.0528, 0.05362, 0.05458, 0.05534" \
+            "0.04576, 0.04864, 0.04297, 0.04836, 0.04886, 0.0496", \
+            "0.04637, 0.04635, 0.04701, 0.04762, 0.04829, 0.04881", \
+            "0.0459, 0.04647, 0.04737, 0.0483, 0.04901, 0.04954", \
+            "0.04803, 0.04865, 0.04967, 0.05057, 0.05122, 0.05172", \
+            "0.05232, 0.0528, 0.05362, 0.05458, 0.05534, 0.05581" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_tbuf_16_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_16) {
     area : 83.4624;
+    cell_footprint : "tbuf";
     cell_leakage_power : 1406;
     leakage_power () {
       value : 2104;
@@ -71,55 +72,60 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
     pin (Y) {
       direction : "output";
       function : "A";
-      three_state : "TE_B";
       min_capacitance : 0.016;
-      max_capacitance : 2.4;
+      three_state : "TE_B";
+      max_capacitance : 4.8;
+      capacitance : 0.01412;
+      rise_capacitance : 0.01412;
+      rise_capacitance_range (0.01412, 0.01413);
+      fall_capacitance : 0.01412;
+      fall_capacitance_range (0.01412, 0.01413);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.09193, 0.1231, 0.2292, 0.5067, 1.13", \
-            "0.1264, 0.1574, 0.2637, 0.5408, 1.164", \
-            "0.202, 0.234, 0.3407, 0.6197, 1.243", \
-            "0.348, 0.3852, 0.4951, 0.7725, 1.395", \
-            "0.4576, 0.4995, 0.6157, 0.8924, 1.515" \
+            "0.09193, 0.1231, 0.2292, 0.5067, 1.129, 2.167", \
+            "0.1264, 0.1574, 0.2637, 0.5408, 1.164, 2.201", \
+            "0.202, 0.234, 0.3407, 0.6197, 1.243, 2.281", \
+            "0.348, 0.3852, 0.4951, 0.7725, 1.395, 2.433", \
+            "0.4576, 0.4995, 0.6157, 0.8924, 1.515, 2.552" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03354, 0.07114, 0.2174, 0.6108, 1.496", \
-            "0.03362, 0.07123, 0.2175, 0.6109, 1.496", \
-            "0.03774, 0.07364, 0.2178, 0.611, 1.496", \
-            "0.0546, 0.08864, 0.2229, 0.6113, 1.496", \
-            "0.07211, 0.1058, 0.2338, 0.613, 1.497" \
+            "0.03354, 0.07114, 0.2174, 0.6108, 1.496, 2.971", \
+            "0.03362, 0.07123, 0.2175, 0.6109, 1.496, 2.971", \
+            "0.03774, 0.07364, 0.2178, 0.611, 1.496, 2.971", \
+            "0.0546, 0.08864, 0.2229, 0.6113, 1.496, 2.971", \
+            "0.07211, 0.1058, 0.2338, 0.613, 1.497, 2.971" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1011, 0.1263, 0.2002, 0.3872, 0.8074", \
-            "0.1342, 0.1587, 0.2336, 0.4216, 0.8405", \
-            "0.2096, 0.2354, 0.3116, 0.5, 0.919", \
-            "0.3528, 0.3842, 0.4664, 0.6556, 1.074", \
-            "0.4563, 0.4933, 0.5831, 0.7745, 1.193" \
+            "0.1011, 0.1263, 0.2002, 0.3874, 0.8067, 1.503", \
+            "0.1342, 0.1587, 0.2335, 0.4204, 0.8393, 1.536", \
+            "0.2096, 0.2354, 0.3116, 0.5, 0.919, 1.616", \
+            "0.3528, 0.3842, 0.4664, 0.6556, 1.074, 1.772", \
+            "0.4563, 0.4933, 0.5831, 0.7745, 1.193, 1.89" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02911, 0.05449, 0.1467, 0.3964, 0.9595", \
-            "0.02923, 0.05461, 0.147, 0.3964, 0.9595", \
-            "0.03229, 0.05762, 0.1483, 0.3967, 0.9595", \
-            "0.04901, 0.07352, 0.1578, 0.399, 0.9599", \
-            "0.06691, 0.09209, 0.172, 0.4037, 0.9605" \
+            "0.02911, 0.05449, 0.1467, 0.3964, 0.9595, 1.898", \
+            "0.02923, 0.05461, 0.147, 0.3967, 0.9594, 1.898", \
+            "0.03229, 0.05762, 0.1483, 0.3967, 0.9595, 1.898", \
+            "0.04901, 0.07352, 0.1578, 0.399, 0.9599, 1.898", \
+            "0.06691, 0.09209, 0.172, 0.4037, 0.9605, 1.898" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02363, 0.051, 0.1563, 0.4317, 1.05", \
-            "0.04577, 0.08252, 0.1874, 0.4626, 1.081", \
-            "0.06114, 0.1404, 0.2814, 0.5569, 1.176", \
-            "-0.009035, 0.1746, 0.5044, 0.9234, 1.552", \
-            "-0.1983, 0.0983, 0.6141, 1.253, 2.051" \
+            "0.02363, 0.051, 0.1563, 0.4315, 1.05, 2.081", \
+            "0.04577, 0.08252, 0.1874, 0.4626, 1.081, 2.112", \
+            "0.06114, 0.1404, 0.2814, 0.5569, 1.176, 2.206", \
+            "-0.009035, 0.1746, 0.5044, 0.9234, 1.552, 2.582", \
+            "-0.1983, 0.0983, 0.6141, 1.253, 2.051, 3.083" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01776, 0.06368, 0.2157, 0.6109, 1.496", \
-            "0.03431, 0.07086, 0.2156, 0.6111, 1.496", \
-            "0.07476, 0.1304, 0.2424, 0.6111, 1.496", \
-            "0.1964, 0.3085, 0.4763, 0.7548, 1.511", \
-            "0.3412, 0.4873, 0.737, 1.089, 1.704" \
+            "0.01776, 0.06368, 0.2157, 0.611, 1.496, 2.971", \
+            "0.03431, 0.07086, 0.2156, 0.6111, 1.496, 2.971", \
+            "0.07476, 0.1304, 0.2424, 0.6111, 1.496, 2.971", \
+            "0.1964, 0.3085, 0.4763, 0.7548, 1.511, 2.971", \
+            "0.3412, 0.4873, 0.737, 1.089, 1.704, 3" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.062, 0.08532, 0.1578, 0.3438, 0.7615", \
-            "0.09432, 0.1181, 0.1904, 0.3764, 0.7937", \
-            "0.1544, 0.1834, 0.2577, 0.4439, 0.8608", \
-            "0.2525, 0.298, 0.3831, 0.5691, 0.9857", \
-            "0.316, 0.3771, 0.48, 0.6694, 1.085" \
+            "0.062, 0.08532, 0.1578, 0.3434, 0.7606, 1.455", \
+            "0.09432, 0.1181, 0.1904, 0.3764, 0.7937, 1.489", \
+            "0.1544, 0.1834, 0.2577, 0.4439, 0.8608, 1.556", \
+            "0.2525, 0.298, 0.3831, 0.5691, 0.9857, 1.679", \
+            "0.316, 0.3771, 0.48, 0.6694, 1.085, 1.779" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06417, 0.05552, 0.1461, 0.3964, 0.9595", \
-            "0.03838, 0.05581, 0.1465, 0.3968, 0.9594", \
-            "0.04655, 0.06296, 0.1484, 0.3967, 0.9595", \
-            "0.08198, 0.09543, 0.1626, 0.3993, 0.96", \
-            "0.1171, 0.1309, 0.19, 0.4091, 0.9627" \
+            "0.06417, 0.05552, 0.1461, 0.3963, 0.9595, 1.898", \
+            "0.03838, 0.05581, 0.1465, 0.3968, 0.9594, 1.898", \
+            "0.04655, 0.06296, 0.1484, 0.3967, 0.9595, 1.898", \
+            "0.08198, 0.09543, 0.1626, 0.3993, 0.96, 1.897", \
+            "0.1171, 0.1309, 0.19, 0.4091, 0.9627, 1.899" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03476, 0.03476, 0.03476, 0.03476, 0.03476", \
-            "0.06252, 0.06252, 0.06252, 0.06252, 0.06252", \
-            "0.1092, 0.1092, 0.1092, 0.1092, 0.1092", \
-            "0.1891, 0.1891, 0.1891, 0.1891, 0.1891", \
-            "0.2421, 0.2421, 0.2421, 0.2421, 0.2421" \
+            "0.03476, 0.03476, 0.03476, 0.03476, 0.03476, 0.03476", \
+            "0.06252, 0.06252, 0.06252, 0.06252, 0.06252, 0.06252", \
+            "0.1092, 0.1092, 0.1092, 0.1092, 0.1092, 0.1092", \
+            "0.1891, 0.1891, 0.1891, 0.1891, 0.1891, 0.1891", \
+            "0.2421, 0.2421, 0.2421, 0.2421, 0.2421, 0.2421" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01783, 0.01783, 0.01783, 0.01783, 0.01783", \
-            "0.03906, 0.03906, 0.03906, 0.03906, 0.03906", \
-            "0.09577, 0.09577, 0.09577, 0.09577, 0.09577", \
-            "0.2576, 0.2576, 0.2576, 0.2576, 0.2576", \
-            "0.4321, 0.4321, 0.4321, 0.4321, 0.4321" \
+            "0.01783, 0.01783, 0.01783, 0.01783, 0.01783, 0.01783", \
+            "0.03906, 0.03906, 0.03906, 0.03906, 0.03906, 0.03906", \
+            "0.09577, 0.09577, 0.09577, 0.09577, 0.09577, 0.09577", \
+            "0.2576, 0.2576, 0.2576, 0.2576, 0.2576, 0.2576", \
+            "0.4321, 0.4321, 0.4321, 0.4321, 0.4321, 0.4321" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.008565, 0.008565, 0.008565, 0.008565, 0.008565", \
-            "0.0044, 0.0044, 0.0044, 0.0044, 0.0044", \
-            "-0.0008959, -0.0008959, -0.0008959, -0.0008959, -0.0008959", \
-            "-0.01533, -0.01533, -0.01533, -0.01533, -0.01533", \
-            "-0.03069, -0.03069, -0.03069, -0.03069, -0.03069" \
+            "0.008565, 0.008565, 0.008565, 0.008565, 0.008565, 0.008565", \
+            "0.0044, 0.0044, 0.0044, 0.0044, 0.0044, 0.0044", \
+            "-0.0008959, -0.0008959, -0.0008959, -0.0008959, -0.0008959, -0.0008959", \
+            "-0.01533, -0.01533, -0.01533, -0.01533, -0.01533, -0.01533", \
+            "-0.03069, -0.03069, -0.03069, -0.03069, -0.03069, -0.03069" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186", \
-            "0.07301, 0.07301, 0.07301, 0.07301, 0.07301", \
-            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
-            "0.9305, 0.9305, 0.9305, 0.9305, 0.9305", \
-            "1.851, 1.851, 1.851, 1.851, 1.851" \
+            "0.0186, 0.0186, 0.0186, 0.0186, 0.0186, 0.0186", \
+            "0.07301, 0.07301, 0.07301, 0.07301, 0.07301, 0.07301", \
+            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
+            "0.9305, 0.9305, 0.9305, 0.9305, 0.9305, 0.9305", \
+            "1.851, 1.851, 1.851, 1.851, 1.851, 1.851" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1062, 0.1098, 0.1109, 0.1142, 0.1155", \
-            "0.1046, 0.1112, 0.1076, 0.1082, 0.109", \
-            "0.1048, 0.1062, 0.1087, 0.1127, 0.1139", \
-            "0.126, 0.1254, 0.1263, 0.1283, 0.1297", \
-            "0.1637, 0.1601, 0.1583, 0.1588, 0.1599" \
+            "0.1062, 0.1098, 0.1109, 0.1118, 0.1129, 0.1133", \
+            "0.1046, 0.1112, 0.1076, 0.109, 0.1098, 0.1103", \
+            "0.1048, 0.1062, 0.1087, 0.1131, 0.1143, 0.115", \
+            "0.126, 0.1254, 0.1263, 0.1283, 0.1297, 0.1306", \
+            "0.1637, 0.1601, 0.1583, 0.1588, 0.1599, 0.1608" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1325, 0.1371, 0.1379, 0.1409, 0.1385", \
-            "0.1308, 0.1361, 0.1354, 0.1279, 0.1364", \
-            "0.1324, 0.1341, 0.1371, 0.1405, 0.1418", \
-            "0.1569, 0.1556, 0.1561, 0.1578, 0.1589", \
-            "0.1964, 0.1919, 0.1891, 0.1894, 0.1899" \
+            "0.1325, 0.1371, 0.1379, 0.1409, 0.1387, 0.05971", \
+            "0.1308, 0.1361, 0.1354, 0.1415, 0.1377, 0.1321", \
+            "0.1324, 0.1341, 0.1371, 0.1405, 0.1418, 0.1401", \
+            "0.1569, 0.1556, 0.1561, 0.1578, 0.1589, 0.1592", \
+            "0.1964, 0.1919, 0.1891, 0.1894, 0.1899, 0.1904" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06016, 0.0607, 0.06122, 0.06176, 0.0619", \
-            "0.05864, 0.05986, 0.06056, 0.06103, 0.06156", \
-            "0.06094, 0.06116, 0.06163, 0.06262, 0.06324", \
-            "0.07121, 0.0699, 0.06929, 0.06944, 0.06983", \
-            "0.08503, 0.08278, 0.08133, 0.08088, 0.08088" \
+            "0.06016, 0.0607, 0.06122, 0.06205, 0.06195, 0.06247", \
+            "0.05864, 0.05986, 0.06056, 0.06103, 0.06156, 0.06198", \
+            "0.06094, 0.06116, 0.06163, 0.06262, 0.06324, 0.06367", \
+            "0.07121, 0.0699, 0.06929, 0.06944, 0.06983, 0.07018", \
+            "0.08503, 0.08278, 0.08133, 0.08088, 0.08088, 0.08115" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05848, 0.0602, 0.0592, 0.06009, 0.05999", \
-            "0.05802, 0.0582, 0.05898, 0.05921, 0.05979", \
-            "0.05866, 0.05927, 0.0601, 0.06076, 0.06134", \
-            "0.06527, 0.06592, 0.06692, 0.06786, 0.0685", \
-            "0.0762, 0.0768, 0.07769, 0.07869, 0.0795" \
+            "0.05848, 0.0602, 0.0592, 0.05998, 0.06005, 0.06048", \
+            "0.05802, 0.0582, 0.05898, 0.05921, 0.05979, 0.06024", \
+            "0.05866, 0.05927, 0.0601, 0.06076, 0.06134, 0.06179", \
+            "0.06527, 0.06592, 0.06692, 0.06786, 0.0685, 0.06892", \
+            "0.0762, 0.0768, 0.07769, 0.07869, 0.0795, 0.07999" \
           );
         }
       }

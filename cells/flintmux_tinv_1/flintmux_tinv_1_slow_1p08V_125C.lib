@@ -37,20 +37,21 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_tinv_1_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_1) {
     area : 10.8864;
+    cell_footprint : "tinv";
     cell_leakage_power : 401.3;
     leakage_power () {
       value : 227.2;
@@ -71,55 +72,60 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
     pin (Y) {
       direction : "output";
       function : "!A";
-      three_state : "TE_B";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      three_state : "TE_B";
+      max_capacitance : 0.3;
+      capacitance : 0.003122;
+      rise_capacitance : 0.003165;
+      rise_capacitance_range (0.002983, 0.003348);
+      fall_capacitance : 0.00308;
+      fall_capacitance_range (0.002983, 0.003176);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06552, 0.114, 0.2839, 0.7316, 1.739", \
-            "0.09126, 0.139, 0.3113, 0.7605, 1.768", \
-            "0.1475, 0.2207, 0.3988, 0.8494, 1.858", \
-            "0.2395, 0.3829, 0.7087, 1.215, 2.221", \
-            "0.3014, 0.4965, 0.9551, 1.666, 2.712" \
+            "0.06552, 0.114, 0.2839, 0.7316, 1.739, 3.417", \
+            "0.09126, 0.139, 0.3113, 0.7605, 1.768, 3.447", \
+            "0.1475, 0.2207, 0.3988, 0.8494, 1.858, 3.537", \
+            "0.2395, 0.3829, 0.7087, 1.215, 2.221, 3.9", \
+            "0.3014, 0.4965, 0.9551, 1.666, 2.712, 4.387" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05161, 0.1132, 0.3439, 0.9591, 2.343", \
-            "0.05564, 0.1133, 0.3443, 0.9591, 2.343", \
-            "0.1064, 0.1549, 0.3476, 0.9592, 2.343", \
-            "0.2293, 0.3256, 0.5406, 1.012, 2.343", \
-            "0.3482, 0.4824, 0.7873, 1.267, 2.402" \
+            "0.05161, 0.1132, 0.3439, 0.9591, 2.343, 4.65", \
+            "0.05564, 0.1133, 0.3443, 0.9591, 2.343, 4.65", \
+            "0.1064, 0.1549, 0.3476, 0.9592, 2.343, 4.65", \
+            "0.2293, 0.3256, 0.5406, 1.012, 2.343, 4.65", \
+            "0.3482, 0.4824, 0.7873, 1.267, 2.402, 4.65" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05025, 0.08451, 0.2048, 0.5226, 1.238", \
-            "0.07902, 0.1134, 0.2354, 0.5543, 1.27", \
-            "0.1323, 0.1935, 0.3299, 0.6496, 1.366", \
-            "0.2263, 0.3516, 0.6277, 1.038, 1.751", \
-            "0.2908, 0.4667, 0.8646, 1.462, 2.272" \
+            "0.05025, 0.08451, 0.2048, 0.5226, 1.238, 2.43", \
+            "0.07902, 0.1134, 0.2354, 0.5543, 1.27, 2.462", \
+            "0.1323, 0.1935, 0.3299, 0.6496, 1.366, 2.558", \
+            "0.2263, 0.3516, 0.6277, 1.038, 1.751, 2.943", \
+            "0.2908, 0.4667, 0.8646, 1.462, 2.272, 3.459" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03435, 0.07654, 0.2343, 0.655, 1.601", \
-            "0.04071, 0.07688, 0.2348, 0.655, 1.601", \
-            "0.08776, 0.1238, 0.2445, 0.655, 1.601", \
-            "0.2094, 0.2856, 0.4463, 0.7422, 1.602", \
-            "0.3296, 0.4419, 0.679, 1.029, 1.722" \
+            "0.03435, 0.07654, 0.2343, 0.655, 1.601, 3.178", \
+            "0.04071, 0.07688, 0.2348, 0.655, 1.601, 3.178", \
+            "0.08776, 0.1238, 0.2445, 0.655, 1.601, 3.178", \
+            "0.2094, 0.2856, 0.4463, 0.7422, 1.602, 3.178", \
+            "0.3296, 0.4419, 0.679, 1.029, 1.722, 3.181" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05925, 0.1035, 0.2697, 0.7137, 1.713", \
-            "0.09155, 0.136, 0.3025, 0.7462, 1.745", \
-            "0.1498, 0.2116, 0.3849, 0.8291, 1.828", \
-            "0.2126, 0.3536, 0.6532, 1.153, 2.154", \
-            "0.1641, 0.3973, 0.8606, 1.531, 2.584" \
+            "0.05925, 0.1035, 0.2697, 0.7137, 1.713, 3.378", \
+            "0.09155, 0.136, 0.3025, 0.7462, 1.745, 3.411", \
+            "0.1498, 0.2116, 0.3849, 0.8291, 1.828, 3.494", \
+            "0.2126, 0.3536, 0.6532, 1.153, 2.154, 3.82", \
+            "0.1641, 0.3973, 0.8606, 1.531, 2.584, 4.253" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05149, 0.1133, 0.3444, 0.9606, 2.346", \
-            "0.05381, 0.1134, 0.345, 0.9605, 2.346", \
-            "0.08691, 0.14, 0.3487, 0.9605, 2.346", \
-            "0.2167, 0.2921, 0.4928, 1.005, 2.346", \
-            "0.3724, 0.4752, 0.7138, 1.201, 2.402" \
+            "0.05149, 0.1133, 0.3444, 0.9606, 2.346, 4.656", \
+            "0.05381, 0.1134, 0.345, 0.9605, 2.346, 4.656", \
+            "0.08691, 0.14, 0.3487, 0.9605, 2.346, 4.656", \
+            "0.2167, 0.2921, 0.4928, 1.005, 2.346, 4.656", \
+            "0.3724, 0.4752, 0.7138, 1.201, 2.402, 4.656" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09156, 0.1237, 0.2426, 0.5598, 1.276", \
-            "0.1259, 0.1582, 0.2772, 0.5945, 1.309", \
-            "0.1955, 0.2292, 0.3497, 0.6676, 1.382", \
-            "0.3169, 0.3572, 0.4805, 0.7995, 1.515", \
-            "0.3975, 0.4471, 0.5782, 0.8982, 1.614" \
+            "0.09156, 0.1237, 0.2426, 0.5598, 1.276, 2.466", \
+            "0.1259, 0.1582, 0.2772, 0.5945, 1.309, 2.499", \
+            "0.1955, 0.2292, 0.3497, 0.6676, 1.382, 2.572", \
+            "0.3169, 0.3572, 0.4805, 0.7995, 1.515, 2.705", \
+            "0.3975, 0.4471, 0.5782, 0.8982, 1.614, 2.805" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03602, 0.07718, 0.2346, 0.6556, 1.603", \
-            "0.03615, 0.07723, 0.235, 0.6556, 1.603", \
-            "0.03962, 0.07962, 0.2354, 0.6557, 1.603", \
-            "0.05404, 0.08992, 0.2386, 0.6577, 1.603", \
-            "0.0708, 0.1056, 0.2454, 0.6587, 1.605" \
+            "0.03602, 0.07718, 0.2346, 0.6556, 1.603, 3.181", \
+            "0.03615, 0.07723, 0.235, 0.6556, 1.603, 3.181", \
+            "0.03962, 0.07962, 0.2354, 0.6557, 1.603, 3.181", \
+            "0.05404, 0.08992, 0.2386, 0.6577, 1.603, 3.181", \
+            "0.0708, 0.1056, 0.2454, 0.6587, 1.605, 3.182" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05988, 0.05988, 0.05988, 0.05988, 0.05988", \
-            "0.0945, 0.0945, 0.0945, 0.0945, 0.0945", \
-            "0.1424, 0.1424, 0.1424, 0.1424, 0.1424", \
-            "0.2302, 0.2302, 0.2302, 0.2302, 0.2302", \
-            "0.2931, 0.2931, 0.2931, 0.2931, 0.2931" \
+            "0.05988, 0.05988, 0.05988, 0.05988, 0.05988, 0.05988", \
+            "0.0945, 0.0945, 0.0945, 0.0945, 0.0945, 0.0945", \
+            "0.1424, 0.1424, 0.1424, 0.1424, 0.1424, 0.1424", \
+            "0.2302, 0.2302, 0.2302, 0.2302, 0.2302, 0.2302", \
+            "0.2931, 0.2931, 0.2931, 0.2931, 0.2931, 0.2931" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03285, 0.03285, 0.03285, 0.03285, 0.03285", \
-            "0.05033, 0.05033, 0.05033, 0.05033, 0.05033", \
-            "0.0923, 0.0923, 0.0923, 0.0923, 0.0923", \
-            "0.2149, 0.2149, 0.2149, 0.2149, 0.2149", \
-            "0.3437, 0.3437, 0.3437, 0.3437, 0.3437" \
+            "0.03285, 0.03285, 0.03285, 0.03285, 0.03285, 0.03285", \
+            "0.05033, 0.05033, 0.05033, 0.05033, 0.05033, 0.05033", \
+            "0.0923, 0.0923, 0.0923, 0.0923, 0.0923, 0.0923", \
+            "0.2149, 0.2149, 0.2149, 0.2149, 0.2149, 0.2149", \
+            "0.3437, 0.3437, 0.3437, 0.3437, 0.3437, 0.3437" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03302, 0.03302, 0.03302, 0.03302, 0.03302", \
-            "0.03683, 0.03683, 0.03683, 0.03683, 0.03683", \
-            "0.03361, 0.03361, 0.03361, 0.03361, 0.03361", \
-            "0.04123, 0.04123, 0.04123, 0.04123, 0.04123", \
-            "0.052, 0.052, 0.052, 0.052, 0.052" \
+            "0.03302, 0.03302, 0.03302, 0.03302, 0.03302, 0.03302", \
+            "0.03683, 0.03683, 0.03683, 0.03683, 0.03683, 0.03683", \
+            "0.03361, 0.03361, 0.03361, 0.03361, 0.03361, 0.03361", \
+            "0.04123, 0.04123, 0.04123, 0.04123, 0.04123, 0.04123", \
+            "0.052, 0.052, 0.052, 0.052, 0.052, 0.052" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03395, 0.03395, 0.03395, 0.03395, 0.03395", \
-            "0.09068, 0.09068, 0.09068, 0.09068, 0.09068", \
-            "0.2462, 0.2462, 0.2462, 0.2462, 0.2462", \
-            "0.891, 0.891, 0.891, 0.891, 0.891", \
-            "1.751, 1.751, 1.751, 1.751, 1.751" \
+            "0.03395, 0.03395, 0.03395, 0.03395, 0.03395, 0.03395", \
+            "0.09068, 0.09068, 0.09068, 0.09068, 0.09068, 0.09068", \
+            "0.2462, 0.2462, 0.2462, 0.2462, 0.2462, 0.2462", \
+            "0.891, 0.891, 0.891, 0.891, 0.891, 0.891", \
+            "1.751, 1.751, 1.751, 1.751, 1.751, 1.751" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004278, 0.004451, 0.004564, 0.004551, 0.004567", \
-            "0.003984, 0.004158, 0.004405, 0.004506, 0.003701", \
-            "0.004023, 0.00404, 0.004208, 0.004397, 0.004191", \
-            "0.004868, 0.004661, 0.004424, 0.004347, 0.004337", \
-            "0.006291, 0.00586, 0.005255, 0.004785, 0.00453" \
+            "0.004278, 0.004451, 0.004564, 0.004551, 0.004567, 0.004569", \
+            "0.003984, 0.004158, 0.004405, 0.004506, 0.003701, 0.002899", \
+            "0.004023, 0.00404, 0.004208, 0.004397, 0.004191, 0.004051", \
+            "0.004868, 0.004661, 0.004424, 0.004347, 0.004337, 0.004488", \
+            "0.006291, 0.00586, 0.005255, 0.004785, 0.00453, 0.004462" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0006337, -0.0004406, -0.0003485, -0.0003072, -0.0003021", \
-            "-0.000914, -0.0007047, -0.0004538, -0.0003491, -0.0003104", \
-            "-0.000909, -0.0008585, -0.0006509, -0.0004537, -0.0003559", \
-            "-0.00001934, -0.0002264, -0.0004567, -0.0004902, -0.0004141", \
-            "0.001455, 0.00105, 0.0004232, -0.00003848, -0.0002261" \
+            "-0.0006337, -0.0004406, -0.0003485, -0.0003072, -0.0003021, -0.0002983", \
+            "-0.000914, -0.0007047, -0.0004538, -0.0003491, -0.0003104, -0.0002959", \
+            "-0.000909, -0.0008585, -0.0006509, -0.0004537, -0.0003559, -0.0003164", \
+            "-0.00001934, -0.0002264, -0.0004567, -0.0004902, -0.0004141, -0.0003567", \
+            "0.001455, 0.00105, 0.0004232, -0.00003848, -0.0002261, -0.0002676" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01036, 0.0103, 0.01033, 0.01022, 0.01022", \
-            "0.01013, 0.01008, 0.01002, 0.01004, 0.01005", \
-            "0.0102, 0.0102, 0.01021, 0.0102, 0.0102", \
-            "0.01119, 0.01119, 0.01118, 0.01118, 0.01118", \
-            "0.0128, 0.01279, 0.01279, 0.01279, 0.01279" \
+            "0.01036, 0.0103, 0.01033, 0.01022, 0.01022, 0.01022", \
+            "0.01013, 0.01008, 0.01002, 0.01004, 0.01005, 0.01005", \
+            "0.0102, 0.0102, 0.01021, 0.0102, 0.0102, 0.0102", \
+            "0.01119, 0.01119, 0.01118, 0.01118, 0.01118, 0.01118", \
+            "0.0128, 0.01279, 0.01279, 0.01279, 0.01279, 0.01279" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008379, 0.008322, 0.008309, 0.008205, 0.008169", \
-            "0.008135, 0.008109, 0.008058, 0.008057, 0.008057", \
-            "0.008203, 0.008204, 0.008211, 0.008246, 0.008246", \
-            "0.009184, 0.009185, 0.009186, 0.009185, 0.009185", \
-            "0.01078, 0.01078, 0.01079, 0.01079, 0.01078" \
+            "0.008379, 0.008322, 0.008309, 0.008205, 0.008169, 0.008168", \
+            "0.008135, 0.008109, 0.008058, 0.008057, 0.008057, 0.008057", \
+            "0.008203, 0.008204, 0.008211, 0.008246, 0.008246, 0.008246", \
+            "0.009184, 0.009185, 0.009186, 0.009185, 0.009185, 0.009184", \
+            "0.01078, 0.01078, 0.01079, 0.01079, 0.01078, 0.01078" \
           );
         }
       }

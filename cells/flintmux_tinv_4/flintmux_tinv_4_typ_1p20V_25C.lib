@@ -37,20 +37,21 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_tinv_4_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_4) {
     area : 19.9584;
+    cell_footprint : "tinv";
     cell_leakage_power : 232.7;
     leakage_power () {
       value : 343.7;
@@ -71,55 +72,60 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
     pin (Y) {
       direction : "output";
       function : "!A";
-      three_state : "TE_B";
       min_capacitance : 0.004;
-      max_capacitance : 0.6;
+      three_state : "TE_B";
+      max_capacitance : 1.2;
+      capacitance : 0.009814;
+      rise_capacitance : 0.01003;
+      rise_capacitance_range (0.009215, 0.01085);
+      fall_capacitance : 0.009595;
+      fall_capacitance_range (0.009214, 0.009976);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03434, 0.06584, 0.1749, 0.4608, 1.104", \
-            "0.05692, 0.09183, 0.2013, 0.4881, 1.132", \
-            "0.08733, 0.1503, 0.2868, 0.5732, 1.217", \
-            "0.1408, 0.2523, 0.5092, 0.9157, 1.564", \
-            "0.1787, 0.3272, 0.6717, 1.236, 2.034" \
+            "0.03434, 0.06584, 0.1749, 0.4608, 1.104, 2.175", \
+            "0.05692, 0.09183, 0.2013, 0.4881, 1.132, 2.203", \
+            "0.08733, 0.1503, 0.2868, 0.5732, 1.217, 2.289", \
+            "0.1408, 0.2523, 0.5092, 0.9157, 1.564, 2.634", \
+            "0.1787, 0.3272, 0.6717, 1.236, 2.034, 3.1" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0259, 0.06592, 0.2157, 0.6151, 1.514", \
-            "0.04103, 0.07054, 0.2158, 0.6154, 1.514", \
-            "0.07495, 0.1206, 0.2369, 0.6151, 1.514", \
-            "0.1627, 0.2439, 0.431, 0.7437, 1.527", \
-            "0.255, 0.3634, 0.6156, 1.025, 1.706" \
+            "0.0259, 0.06592, 0.2157, 0.6151, 1.514, 3.011", \
+            "0.04103, 0.07054, 0.2158, 0.6154, 1.514, 3.011", \
+            "0.07495, 0.1206, 0.2369, 0.6151, 1.514, 3.011", \
+            "0.1627, 0.2439, 0.431, 0.7437, 1.527, 3.011", \
+            "0.255, 0.3634, 0.6156, 1.025, 1.706, 3.038" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02594, 0.04596, 0.1157, 0.2988, 0.7113", \
-            "0.04803, 0.07537, 0.146, 0.3296, 0.7425", \
-            "0.07641, 0.1283, 0.236, 0.423, 0.836", \
-            "0.12, 0.2197, 0.4362, 0.7616, 1.213", \
-            "0.1433, 0.2803, 0.5829, 1.049, 1.681" \
+            "0.02594, 0.04596, 0.1157, 0.2988, 0.7113, 1.399", \
+            "0.04803, 0.07537, 0.146, 0.3296, 0.7425, 1.43", \
+            "0.07641, 0.1283, 0.236, 0.423, 0.836, 1.524", \
+            "0.12, 0.2197, 0.4362, 0.7616, 1.213, 1.899", \
+            "0.1433, 0.2803, 0.5829, 1.049, 1.681, 2.403" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01494, 0.03955, 0.1314, 0.3759, 0.9255", \
-            "0.02915, 0.04707, 0.1315, 0.3763, 0.9255", \
-            "0.06282, 0.09456, 0.1646, 0.3777, 0.9255", \
-            "0.152, 0.2166, 0.35, 0.5522, 0.9739", \
-            "0.2458, 0.3381, 0.5295, 0.8133, 1.218" \
+            "0.01494, 0.03955, 0.1314, 0.3759, 0.9255, 1.841", \
+            "0.02915, 0.04707, 0.1315, 0.3763, 0.9255, 1.841", \
+            "0.06282, 0.09456, 0.1646, 0.3777, 0.9255, 1.841", \
+            "0.152, 0.2166, 0.35, 0.5522, 0.9739, 1.841", \
+            "0.2458, 0.3381, 0.5295, 0.8133, 1.218, 1.938" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03631, 0.06493, 0.1718, 0.4564, 1.098", \
-            "0.06166, 0.0929, 0.1998, 0.485, 1.127", \
-            "0.09019, 0.1445, 0.2733, 0.5592, 1.201", \
-            "0.05546, 0.1892, 0.448, 0.8372, 1.495", \
-            "-0.09814, 0.1221, 0.5326, 1.087, 1.875" \
+            "0.03631, 0.06493, 0.1718, 0.4563, 1.098, 2.168", \
+            "0.06166, 0.0929, 0.1998, 0.485, 1.127, 2.196", \
+            "0.09019, 0.1445, 0.2733, 0.5592, 1.201, 2.27", \
+            "0.05546, 0.1892, 0.448, 0.8372, 1.495, 2.566", \
+            "-0.09814, 0.1221, 0.5326, 1.087, 1.875, 2.956" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02609, 0.06599, 0.2158, 0.6153, 1.514", \
-            "0.03306, 0.06851, 0.2162, 0.6155, 1.514", \
-            "0.06432, 0.1038, 0.2309, 0.6154, 1.514", \
-            "0.1727, 0.2385, 0.3898, 0.7128, 1.528", \
-            "0.2985, 0.3928, 0.5877, 0.9396, 1.665" \
+            "0.02609, 0.06599, 0.2158, 0.6152, 1.514, 3.012", \
+            "0.03306, 0.06851, 0.2162, 0.6155, 1.514, 3.012", \
+            "0.06432, 0.1038, 0.2309, 0.6154, 1.514, 3.012", \
+            "0.1727, 0.2385, 0.3898, 0.7128, 1.528, 3.012", \
+            "0.2985, 0.3928, 0.5877, 0.9396, 1.665, 3.041" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06762, 0.0879, 0.1572, 0.3402, 0.7546", \
-            "0.09988, 0.1203, 0.1898, 0.3728, 0.7849", \
-            "0.1584, 0.1821, 0.2536, 0.4378, 0.8501", \
-            "0.2579, 0.2925, 0.3728, 0.558, 0.9711", \
-            "0.3241, 0.3695, 0.4629, 0.6524, 1.066" \
+            "0.06762, 0.0879, 0.1572, 0.3402, 0.754, 1.441", \
+            "0.09988, 0.1203, 0.1898, 0.3728, 0.7849, 1.472", \
+            "0.1584, 0.1821, 0.2536, 0.4378, 0.8501, 1.537", \
+            "0.2579, 0.2925, 0.3728, 0.558, 0.9711, 1.658", \
+            "0.3241, 0.3695, 0.4629, 0.6524, 1.066, 1.754" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01899, 0.04203, 0.1318, 0.3759, 0.9255", \
-            "0.01923, 0.04224, 0.1321, 0.376, 0.9256", \
-            "0.02504, 0.04657, 0.1337, 0.3765, 0.9256", \
-            "0.04191, 0.06238, 0.1407, 0.3777, 0.9266", \
-            "0.0582, 0.07973, 0.1538, 0.3818, 0.9275" \
+            "0.01899, 0.04203, 0.1318, 0.3759, 0.9255, 1.842", \
+            "0.01923, 0.04224, 0.1321, 0.376, 0.9256, 1.842", \
+            "0.02504, 0.04657, 0.1337, 0.3765, 0.9256, 1.842", \
+            "0.04191, 0.06238, 0.1407, 0.3777, 0.9266, 1.842", \
+            "0.0582, 0.07973, 0.1538, 0.3818, 0.9275, 1.843" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04742, 0.04742, 0.04742, 0.04742, 0.04742", \
-            "0.0787, 0.0787, 0.0787, 0.0787, 0.0787", \
-            "0.1216, 0.1216, 0.1216, 0.1216, 0.1216", \
-            "0.2045, 0.2045, 0.2045, 0.2045, 0.2045", \
-            "0.2611, 0.2611, 0.2611, 0.2611, 0.2611" \
+            "0.04742, 0.04742, 0.04742, 0.04742, 0.04742, 0.04742", \
+            "0.0787, 0.0787, 0.0787, 0.0787, 0.0787, 0.0787", \
+            "0.1216, 0.1216, 0.1216, 0.1216, 0.1216, 0.1216", \
+            "0.2045, 0.2045, 0.2045, 0.2045, 0.2045, 0.2045", \
+            "0.2611, 0.2611, 0.2611, 0.2611, 0.2611, 0.2611" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02648, 0.02648, 0.02648, 0.02648, 0.02648", \
-            "0.04445, 0.04445, 0.04445, 0.04445, 0.04445", \
-            "0.08371, 0.08371, 0.08371, 0.08371, 0.08371", \
-            "0.2021, 0.2021, 0.2021, 0.2021, 0.2021", \
-            "0.3246, 0.3246, 0.3246, 0.3246, 0.3246" \
+            "0.02648, 0.02648, 0.02648, 0.02648, 0.02648, 0.02648", \
+            "0.04445, 0.04445, 0.04445, 0.04445, 0.04445, 0.04445", \
+            "0.08371, 0.08371, 0.08371, 0.08371, 0.08371, 0.08371", \
+            "0.2021, 0.2021, 0.2021, 0.2021, 0.2021, 0.2021", \
+            "0.3246, 0.3246, 0.3246, 0.3246, 0.3246, 0.3246" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02672, 0.02672, 0.02672, 0.02672, 0.02672", \
-            "0.02758, 0.02758, 0.02758, 0.02758, 0.02758", \
-            "0.03635, 0.03635, 0.03635, 0.03635, 0.03635", \
-            "0.07938, 0.07938, 0.07938, 0.07938, 0.07938", \
-            "0.137, 0.137, 0.137, 0.137, 0.137" \
+            "0.02672, 0.02672, 0.02672, 0.02672, 0.02672, 0.02672", \
+            "0.02758, 0.02758, 0.02758, 0.02758, 0.02758, 0.02758", \
+            "0.03635, 0.03635, 0.03635, 0.03635, 0.03635, 0.03635", \
+            "0.07938, 0.07938, 0.07938, 0.07938, 0.07938, 0.07938", \
+            "0.137, 0.137, 0.137, 0.137, 0.137, 0.137" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03033, 0.03033, 0.03033, 0.03033, 0.03033", \
-            "0.08229, 0.08229, 0.08229, 0.08229, 0.08229", \
-            "0.2449, 0.2449, 0.2449, 0.2449, 0.2449", \
-            "0.9052, 0.9052, 0.9052, 0.9052, 0.9052", \
-            "1.786, 1.786, 1.786, 1.786, 1.786" \
+            "0.03033, 0.03033, 0.03033, 0.03033, 0.03033, 0.03033", \
+            "0.08229, 0.08229, 0.08229, 0.08229, 0.08229, 0.08229", \
+            "0.2449, 0.2449, 0.2449, 0.2449, 0.2449, 0.2449", \
+            "0.9052, 0.9052, 0.9052, 0.9052, 0.9052, 0.9052", \
+            "1.786, 1.786, 1.786, 1.786, 1.786, 1.786" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01559, 0.0166, 0.01734, 0.01691, 0.01669", \
-            "0.015, 0.0154, 0.01646, 0.01737, 0.0176", \
-            "0.01681, 0.01631, 0.01607, 0.01658, 0.01721", \
-            "0.02755, 0.02516, 0.02183, 0.01925, 0.01808", \
-            "0.04336, 0.03948, 0.03298, 0.02695, 0.02231" \
+            "0.01559, 0.0166, 0.01734, 0.01691, 0.01669, 0.01756", \
+            "0.015, 0.0154, 0.01646, 0.01737, 0.0176, 0.01771", \
+            "0.01681, 0.01631, 0.01607, 0.01658, 0.01721, 0.01749", \
+            "0.02755, 0.02516, 0.02183, 0.01925, 0.01808, 0.0178", \
+            "0.04336, 0.03948, 0.03298, 0.02695, 0.02231, 0.02009" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.004193, -0.002943, -0.002314, -0.002114, -0.002042", \
-            "-0.004909, -0.00421, -0.002994, -0.00236, -0.002124", \
-            "-0.003225, -0.003667, -0.003493, -0.002795, -0.002338", \
-            "0.007538, 0.005067, 0.001641, -0.0005763, -0.001447", \
-            "0.02339, 0.01951, 0.0127, 0.00661, 0.002645" \
+            "-0.004193, -0.002943, -0.002314, -0.002114, -0.002042, -0.002024", \
+            "-0.004909, -0.00421, -0.002994, -0.00236, -0.002124, -0.002039", \
+            "-0.003225, -0.003667, -0.003493, -0.002795, -0.002338, -0.002138", \
+            "0.007538, 0.005067, 0.001641, -0.0005763, -0.001447, -0.0017", \
+            "0.02339, 0.01951, 0.0127, 0.00661, 0.002645, 0.0007193" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03361, 0.03357, 0.03329, 0.03322, 0.03334", \
-            "0.03322, 0.03319, 0.03337, 0.03349, 0.0335", \
-            "0.03381, 0.0338, 0.03369, 0.03382, 0.03382", \
-            "0.03763, 0.03761, 0.03762, 0.03765, 0.03765", \
-            "0.04351, 0.04344, 0.04342, 0.04339, 0.0434" \
+            "0.03361, 0.03357, 0.03329, 0.03311, 0.03334, 0.03345", \
+            "0.03322, 0.03319, 0.03337, 0.03349, 0.0335, 0.03351", \
+            "0.03381, 0.0338, 0.03369, 0.03382, 0.03382, 0.03383", \
+            "0.03763, 0.03761, 0.03762, 0.03765, 0.03765, 0.03765", \
+            "0.04351, 0.04344, 0.04342, 0.04339, 0.0434, 0.0434" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02466, 0.02445, 0.02497, 0.02457, 0.02409", \
-            "0.02428, 0.02423, 0.02414, 0.02424, 0.02426", \
-            "0.02483, 0.02483, 0.02484, 0.0249, 0.02489", \
-            "0.0286, 0.0286, 0.02861, 0.02862, 0.02862", \
-            "0.03432, 0.03433, 0.03433, 0.03436, 0.03435" \
+            "0.02466, 0.02445, 0.02497, 0.02457, 0.0246, 0.0246", \
+            "0.02428, 0.02423, 0.02414, 0.02424, 0.02426, 0.02426", \
+            "0.02483, 0.02483, 0.02484, 0.0249, 0.02489, 0.02489", \
+            "0.0286, 0.0286, 0.02861, 0.02862, 0.02862, 0.02862", \
+            "0.03432, 0.03433, 0.03433, 0.03436, 0.03435, 0.03436" \
           );
         }
       }

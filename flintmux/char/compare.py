@@ -13,7 +13,10 @@ absolute bound keeps values near zero from failing on noise):
 
 * delays and transitions (cell_*, *_transition): 1 % or 1 ps;
 * setup/hold constraints: 5 ps absolute (the search resolves them to 2 ps);
-* internal energy tables: 3 % or 2e-5 pJ (a difference of two supply charges);
+* internal energy tables: 3 % or 0.5 % of the point's load energy C VDD^2 (the internal
+  energy is the supply energy minus the load's, both ~C VDD^2: a 4x finer time step moved
+  committed values of flintmux_tinv_16 by up to 0.23 % of it, several times their own size
+  where the internal energy is near zero);
 * leakage: 2 % or 1 pW; pin capacitances: 2 % or 0.05 fF;
 * anything else numeric (areas, limits, axes): equal to the printed digit.
 
@@ -31,11 +34,13 @@ from flintmux.conditions import CORNERS
 from flintmux.errors import FlowError
 from flintmux.views import libread
 
+LOAD_ENERGY_FRAC = 0.005
 # (relative, absolute) in the Liberty's own units (ns, pF, pJ, pW)
 TOL = {
     "timing": (0.01, 0.001),
     "constraint": (0.0, 0.005),
-    "power": (0.03, 2e-5),
+    "power": (0.03, 2e-5),            # absolute part: at least LOAD_ENERGY_FRAC * C VDD^2
+
     "leakage": (0.02, 1.0),
     "capacitance": (0.02, 5e-5),
     "exact": (0.0, 0.0),
@@ -44,7 +49,7 @@ TOL = {
 
 def quantity(path: str) -> str:
     """The tolerance class of a value from its place."""
-    last = path.rsplit("/", 1)[-1]
+    last = re.sub(r"\[\d+\]$", "", path.rsplit("/", 1)[-1])
     if re.match(r"(cell_(rise|fall)|(rise|fall)_transition)\b", last):
         return "timing"
     if last.startswith(("rise_constraint", "fall_constraint")):
@@ -77,11 +82,17 @@ def flatten(g: libread.Group, prefix: str = "") -> dict[str, object]:
             for i, row in enumerate(rows):
                 for j, x in enumerate(row):
                     out[f"{prefix}values[{i}][{j}]"] = x
+        elif args and all(_num(x) is not None for x in args):
+            for j, x in enumerate(args):
+                out[f"{prefix}{k}[{j}]"] = float(x)
         else:
             out[f"{prefix}{k}"] = " ".join(args)
     seen: dict[str, int] = {}
     for sub in g.groups:
-        key = sub.kind + (f"({sub.name})" if sub.name else "")
+        # named groups that identify a place (cells, pins, flops); a table's template name
+        # only says its size, and the axes are compared as values
+        key = sub.kind + (f"({sub.name})" if sub.name and sub.kind in ("cell", "pin", "bus", "ff", "latch")
+                          else "")
         if sub.kind in ("timing", "internal_power", "leakage_power"):
             key += "[" + ",".join(f"{a}={sub.attrs[a]}" for a in ("related_pin", "timing_type", "when")
                                   if a in sub.attrs) + "]"
@@ -101,6 +112,7 @@ class Diff:
     new: object
     kind: str
     ok: bool
+    floor: float = 0.0          # an absolute tolerance from the place (energies: load energy)
 
     @property
     def err(self) -> float:
@@ -108,6 +120,7 @@ class Diff:
         if not isinstance(self.ref, float) or not isinstance(self.new, float):
             return 0.0 if self.ref == self.new else float("inf")
         rel, ab = TOL[self.kind]
+        ab = max(ab, self.floor)
         d = abs(self.new - self.ref)
         allowed = max(rel * abs(self.ref), ab)
         return 0.0 if d == 0 else (d / allowed if allowed else float("inf"))
@@ -120,13 +133,19 @@ def compare_files(ref: Path, new: Path, label: str) -> list[Diff]:
     for place in sorted(set(a) | set(b)):
         if place.startswith("comment") or "/" not in place:
             continue                      # library header: not a characterized value
-        # table tags: the quantity is the table's name (e.g. .../cell_rise(flintmux_delay_5x5)/values[0][1])
-        tag = re.sub(r"\([^)]*\)", "", place.rsplit("/", 2)[-2]) if "/values[" in place else place
-        kind = quantity(tag if "/values[" in place else place)
+        # a table value's quantity is its table's name (e.g. .../cell_rise/values[0][1])
+        kind = quantity(place.rsplit("/", 2)[-2] if "/values[" in place else place)
         if place not in a or place not in b:
             out.append(Diff(label, place, a.get(place), b.get(place), "exact", False))
             continue
         d = Diff(label, place, a[place], b[place], kind, True)
+        if kind == "power":
+            m = re.search(r"/values\[\d+\]\[(\d+)\]$", place)
+            axis = str(a.get(place[:m.start()] + "/index_2", ""))
+            loads = [float(x) for x in axis.replace(",", " ").split()]
+            vdd = float(a.get("nom_voltage", 0.0) or 0.0)
+            if m and int(m.group(1)) < len(loads):
+                d.floor = LOAD_ENERGY_FRAC * loads[int(m.group(1))] * vdd ** 2
         d.ok = d.err <= 1.0
         out.append(d)
     return out
@@ -174,6 +193,10 @@ def main(argv=None) -> int:
     ap.add_argument("new", type=Path, help="root of the new set (cells/<cell>/<cell>_<corner>.lib)")
     ap.add_argument("--ref", type=Path, default=ROOT, help="root of the reference set (default: the repo)")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    ap.add_argument("--common", action="store_true",
+                    help="judge only the places both sets have (e.g. after a load column or an "
+                         "attribute was added; max_capacitance follows the load axis); the others are "
+                         "counted, not failed")
     ap.add_argument("cells", nargs="*", help="cells (default: every cell with a file in the new set)")
     a = ap.parse_intermixed_args(argv)
     corners = a.corner or list(CORNERS)
@@ -183,6 +206,11 @@ def main(argv=None) -> int:
         if not cells:
             raise FlowError(f"no characterized cell under {a.new}/cells; run python -m flintmux.char --out {a.new}")
         diffs = compare(a.new, a.ref, cells, corners)
+        if a.common:
+            one = [d for d in diffs if d.ref is None or d.new is None or
+                   (d.place.endswith(("index_1", "index_2", "max_capacitance")) and not d.ok)]
+            diffs = [d for d in diffs if d not in one]
+            print(f"--common: {len(one)} places in one set only (or axes that grew) not judged")
     except FlowError as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

@@ -302,6 +302,7 @@ def canonical_netlist(text: str) -> str:
                 rest = [t for t in rest if "=" not in t] + sorted(t for t in rest if "=" in t)
             keyed.append((prefix, " ".join(rest)))
         keyed.sort()
+        keyed = _merge_parallel(keyed)
         count: dict[str, int] = {}
         out.append(head)
         for prefix, rest in keyed:
@@ -310,6 +311,24 @@ def canonical_netlist(text: str) -> str:
             out.append(f"{prefix}{k} {rest}")
         out.append(".ends")
     return "\n".join(out) + "\n"
+
+
+def _merge_parallel(keyed: list[tuple[str, str]]) -> list[tuple[str, str]]:
+    """Identical MOSFETs on the same four nets (the fingers of one wide device, each drawn
+    and extracted separately) become one instance with the model's multiplier m=N (the kit's
+    sg13_lv_* pass m to PSP's `mult`, an exact parallel combination): flintmux_tinv_16 has 62
+    devices in 10 such groups, and the simulation time goes with the device count."""
+    out: list[tuple[str, str]] = []
+    for (prefix, rest), grp in itertools.groupby(keyed):
+        n = len(list(grp))
+        tok = rest.split()
+        if n > 1 and prefix == "X" and len(tok) > 4 and tok[4].lower().startswith("sg13_") \
+                and not any(t.lower().startswith("m=") for t in tok[5:]):
+            params = sorted(tok[5:] + [f"m={n}"])
+            out.append((prefix, " ".join(tok[:5] + params)))
+        else:
+            out += [(prefix, rest)] * n
+    return out
 
 
 def subckt_ports(text: str, cell: str) -> list[str]:
@@ -607,6 +626,48 @@ class Characterizer:
             out.append((vec, -val * self.vdd))
         return out
 
+    def output_caps(self, ng) -> dict:
+        """Capacitance of each tri-state output while it is disabled (the kit gives one on
+        sg13g2_einvn/ebufn Z): the output pin is ramped 0 -> VDD -> 0 through R_FORCE by its
+        pull source (slew index 1), for every input state that leaves it in Z; C = charge into
+        the pin (ammeter between pin and load, so the load is not counted) / VDD. Turns the
+        pull sources into PULSE sources: run it after every other measurement."""
+        vdd, s = self.vdd, self.slews[1]
+        ramp = s * 1e-9 / 0.6
+        res = {}
+        for out in self.spec.outputs:
+            if out not in self.spec.three_state:
+                continue
+            o = out.lower()
+            rows = []
+            for bits in itertools.product((0, 1), repeat=len(self.spec.inputs)):
+                vec = dict(zip(self.spec.inputs, bits))
+                if output_value(self.spec, out, vec) != "Z":
+                    continue
+                settle = 1e-9
+                for _ in range(MAX_RETRY):
+                    w = ramp + settle
+                    t1, t2 = T0, T0 + w
+                    tstop = t2 + w
+                    cmds = self._setup(vec, self.loads[0], {out: (R_FORCE, 0)})
+                    cmds.append(f"alter @vpr{o}[pulse] = [ 0 {vdd:g} {t1:.6g} {ramp:.6g} {ramp:.6g} "
+                                f"{w - ramp:.6g} 1 ]")
+                    m = []
+                    for k, ta, tb in ((1, t1, t2), (2, t2, tstop)):
+                        m += [f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                              f"meas tran io{k} FIND i(vm{o}) AT={tb - 1e-12:.6g}"]
+                    r = self._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
+                    if all(f"{x}{k}" in r for x in ("qo", "io") for k in (1, 2)) and all(
+                            abs(r[f"io{k}"]) * ramp < 0.01 * abs(r[f"qo{k}"]) + 1e-18 for k in (1, 2)):
+                        break
+                    settle *= 2
+                else:
+                    raise FlowError(f"{self.spec.name} {self.corner}: Z capacitance of {out} did not settle")
+                # i(vm) is + out of the pin: charging the pin draws a negative current
+                rows.append(dict(state=vec, c_rise=-r["qo1"] / vdd, c_fall=r["qo2"] / vdd))
+            res[out] = rows
+        return res
+
     def run(self) -> dict:
         if self.spec.sequential:
             return SeqCharacterizer.run_seq(self)
@@ -617,13 +678,14 @@ class Characterizer:
             sweeps = [(a, self.sweep_arc(ng, a)) for a in arcs]
             caps = self.pin_caps(ng)
             leak = self.leakage(ng)
+            ocaps = self.output_caps(ng)          # last: it turns the output pulls into ramps
         finally:
             ng.close()
         return dict(cell=self.spec.name, corner=self.corner, vdd=self.vdd, temp=self.c["temp"],
                     drive=self.drive, slews=list(self.slews), loads=list(self.loads),
                     arcs=[dict(out=a.out, pin=a.pin, side=a.side, kind=a.kind, start=a.start,
                                lo=a.lo, hi=a.hi, tables=tb) for a, tb in sweeps],
-                    caps=caps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
+                    caps=caps, out_caps=ocaps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
                     ntran=self.ntran, seconds=time.monotonic() - t)
 
 
@@ -1029,7 +1091,9 @@ def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=
             print(f"[char]  {s.name:24s} {'extract':16s} ({time.monotonic() - t:.1f}s)", flush=True)
     jobs = jobs or usable_cpus()
     results, times = {}, {}
-    todo = [(s.name, c) for s in specs for c in corners]
+    # the longest jobs first (the clocked cells' setup/hold searches take ~5x a combinational
+    # cell), so the short ones fill the workers at the end instead of one long job trailing
+    todo = [(s.name, c) for s in sorted(specs, key=lambda s: not s.sequential) for c in corners]
     # workers (and through them their ngspice) end with this process, e.g. when a test run stops
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(todo))), initializer=_die_with_parent) as ex:
         futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in todo}

@@ -103,8 +103,11 @@ def render(spec: CellSpec) -> str:
         lines.append(f"| {p} | input | " + " / ".join("-" if v is None else f"{v * 1000:.2f}" for v in caps) + " |")
     for p in spec.outputs:
         kind = "output, tri-state" if p in spec.three_state else "output"
-        lines.append(f"| {p} | {kind} | - |")
+        caps = [L.pin_cap(libs[c], name, p) for c, _ in CORNERS]
+        cap = " / ".join(f"{v * 1000:.2f}" for v in caps) + " (in Z)" if all(v is not None for v in caps) else "-"
+        lines.append(f"| {p} | {kind} | {cap} |")
     lines += ["| VDD, VSS | supply (Metal1 rails, abutting) | - |", ""]
+    lines += _limits(spec, libs["typ"])
     site = float(t["row"]["site_width"])
     lines += ["## Physical", "",
               f"- Size {w:.2f} x {h:.2f} um = {w * h:.2f} um2 ({round(w / site)} CoreSites), "
@@ -151,6 +154,43 @@ def render(spec: CellSpec) -> str:
         lines += ["", "Maximum rates and the kit-built serialiser comparison: reports/eye.md.", ""]
     lines += _kit_section(spec, libs["typ"], w * h)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _limits(spec: CellSpec, lib: L.Group) -> list[str]:
+    """Each Liberty limit and where it comes from (the kit's conventions, read from its .lib)."""
+    c = L.cell(lib, spec.name)
+    kit = kit_lib("typ_1p20V_25C")
+    out = ["## Limits (Liberty, typ)", ""]
+    fp = c.attrs.get("cell_footprint")
+    if fp:
+        out.append(f"- cell_footprint \"{fp}\": the cell name without prefix and drive, the kit's rule "
+                   "(sg13g2_mux2_1/_2 share \"mux2\"); the resizer swaps only among drives of one family, "
+                   "never between our mux styles (tg inputs are diffusions, ti inputs gates).")
+    pins = {p.name: p for p in c.sub("pin")}
+    mt = {pins[p].attrs.get("max_transition") for p in spec.inputs if p in pins}
+    if mt:
+        out.append(f"- max_transition {', '.join(sorted(mt))} ns on every input: the top of the slew axis, "
+                   "the kit's value (sg13g2_stdcell max_transition 2.5074 ns).")
+    for o in spec.outputs:
+        p = pins.get(o)
+        if not p or "max_capacitance" not in p.attrs:
+            continue
+        peer = ""
+        for k in spec.kit_peer:
+            kc = L.cell(kit, k)
+            kp = [q for q in kc.sub("pin") if q.attrs.get("direction") == "output"]
+            if kp and "max_capacitance" in kp[0].attrs:
+                peer = f" (kit {k}: {float(kp[0].attrs['max_capacitance']) * 1000:.0f} fF)"
+        out.append(f"- max_capacitance on {o}: {float(p.attrs['max_capacitance']) * 1000:.0f} fF = the top of "
+                   f"the characterized load axis, 0.3 pF x drive as in the kit{peer}; no table value is "
+                   "extrapolated. min_capacitance: the first load point.")
+        if "rise_capacitance" in p.attrs:
+            out.append(f"- {o} while disabled (Z): rise / fall capacitance "
+                       f"{float(p.attrs['rise_capacitance']) * 1000:.2f} / "
+                       f"{float(p.attrs['fall_capacitance']) * 1000:.2f} fF (charge into the pin over a "
+                       "ramp / VDD, as the kit gives on its einvn/ebufn Z pins).")
+    out.append("")
+    return out
 
 
 def _kit_section(spec: CellSpec, lib: L.Group, area: float) -> list[str]:

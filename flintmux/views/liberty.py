@@ -16,6 +16,37 @@ from flintmux.conditions import CONSTRAINT_SLEWS, CORNERS, LOADS_X1, SLEWS
 from flintmux.logic import Expr, sdf_cond, when_expr
 
 SIG = 4
+# table templates, named by their size like the kit's (TIMING_DELAY_7x7ds1)
+DELAY_T = f"flintmux_delay_{len(SLEWS)}x{len(LOADS_X1)}"
+POWER_T = f"flintmux_power_{len(SLEWS)}x{len(LOADS_X1)}"
+
+
+def footprint(spec) -> str:
+    """cell_footprint: the kit's rule (sg13g2_stdcell: the cell name without library prefix
+    and drive suffix, e.g. "mux2" for sg13g2_mux2_1/_2, "einvn" for einvn_2/4/8), so the
+    drives of one family share it and the resizer swaps among them
+    (in_place_swap_mode : match_footprint). Our two mux styles keep their own names and so
+    their own footprints, as the kit keeps dfrbp apart from dfrbpq: a transmission-gate input
+    (mux2tg) is a diffusion the driver sees through to the output, a clocked-inverter input
+    (mux2ti) a gate, and a resizer must not trade one for the other behind a netlist that was
+    checked with the first (e.g. a latch storage node: FLOW_NOTES, charge sharing)."""
+    return re.sub(r"_\d+$", "", spec.name.removeprefix("flintmux_"))
+
+
+def _z_caps(res, out: str, ind: str = "      ") -> list[str]:
+    """capacitance / rise_ / fall_capacitance(_range) of a tri-state output while disabled
+    (the kit's einvn/ebufn Z pins), mean and extremes over the disabling input states."""
+    rows = res.get("out_caps", {}).get(out)
+    if not rows:
+        return []
+    cr = [r["c_rise"] * 1e12 for r in rows]
+    cf = [r["c_fall"] * 1e12 for r in rows]
+    mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+    return [f"{ind}capacitance : {fmt((mr + mf) / 2)};",
+            f"{ind}rise_capacitance : {fmt(mr)};",
+            f"{ind}rise_capacitance_range ({fmt(min(cr))}, {fmt(max(cr))});",
+            f"{ind}fall_capacitance : {fmt(mf)};",
+            f"{ind}fall_capacitance_range ({fmt(min(cf))}, {fmt(max(cf))});"]
 
 
 def fmt(x: float, sig: int = SIG) -> str:
@@ -78,13 +109,13 @@ library ({name}) {{
     voltage : {fmt(v)};
   }}
   default_operating_conditions : {name};
-  lu_table_template (flintmux_delay_5x5) {{
+  lu_table_template ({DELAY_T}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{idx1}");
     index_2 ("{idx2}");
   }}
-  power_lut_template (flintmux_power_5x5) {{
+  power_lut_template ({POWER_T}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{idx1}");
@@ -172,7 +203,7 @@ def _timing_block(related, ttype, sense, tables, slews, loads, when=None, sdf=No
         lines.append(f'{ind}  when : "{when}";')
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         if name in tables:
-            lines += _table(name, "flintmux_delay_5x5", slews, loads, _ns(tables[name]), ind + "  ")
+            lines += _table(name, DELAY_T, slews, loads, _ns(tables[name]), ind + "  ")
     lines.append(f"{ind}}}")
     return lines
 
@@ -184,7 +215,7 @@ def _power_block(related, tables, slews, loads, when=None) -> list[str]:
         lines.append(f'{ind}  when : "{when}";')
     for name in ("rise_power", "fall_power"):
         if name in tables:
-            lines += _table(name, "flintmux_power_5x5", slews, loads, _pj(tables[name]), ind + "  ")
+            lines += _table(name, POWER_T, slews, loads, _pj(tables[name]), ind + "  ")
     lines.append(f"{ind}}}")
     return lines
 
@@ -194,7 +225,7 @@ def cell_group(spec, res, area: float) -> str:
         return seq_cell_group(spec, res, area)
     slews, loads = res["slews"], res["loads"]
     ins = list(spec.inputs)
-    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};"]
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};", f'    cell_footprint : "{footprint(spec)}";']
     leak = res["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
     for x in leak:
@@ -205,9 +236,12 @@ def cell_group(spec, res, area: float) -> str:
         g = groups.get(out, {"comb": {}, "en": {}, "dis": {}})
         L += [f"    pin ({out}) {{", '      direction : "output";',
               f'      function : "{spec.function[out]}";']
+        L.append(f"      min_capacitance : {fmt(loads[0], 6)};")
         if out in spec.three_state:
             L.append(f'      three_state : "{spec.three_state[out]}";')
-        L += [f"      min_capacitance : {fmt(loads[0], 6)};", f"      max_capacitance : {fmt(loads[-1], 6)};"]
+        # the top of the load axis (kit: 0.3 pF x drive, its table top): never extrapolated
+        L.append(f"      max_capacitance : {fmt(loads[-1], 6)};")
+        L += _z_caps(res, out)
         power_blocks = []
         # combinational arcs: one unconditional arc (worst case over the side states) when
         # every side state has the same sense, else one conditional arc per side state plus
@@ -307,7 +341,7 @@ def seq_cell_group(spec, res, area: float) -> str:
     ffs = [(e, q[e]) for e in ("rise", "fall") if q.get(e)]
     terms = [(f"{ck}&IQ{d}" if e == "rise" else f"!{ck}&IQ{d}") for e, d in ffs]
     func = f"IQ{ffs[0][1]}" if len(ffs) == 1 else "|".join(f"({t})" for t in terms)
-    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};"]
+    L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};", f'    cell_footprint : "{footprint(spec)}";']
     leak = res["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
     for x in leak:

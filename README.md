@@ -137,8 +137,29 @@ characterization in the background at the beginning of the run (log
 mostly single-process checks leave idle; the Liberty tests wait for it.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
-(within 7.3 ps of a 5 ps-step run). Datasheets are generated from the
+(within 7.3 ps of a 5 ps-step run); the search predicts the limit from the
+measured clock-to-output pushout of each trial (its log is close to linear in
+the offset), ~6 transients a point. Datasheets are generated from the
 Liberty and LEF: `python -m flintmux.views.datasheet`.
+
+Conventions follow the kit's `sg13g2_stdcell_*.lib`: `cell_footprint` is the
+cell name without prefix and drive (`tinv`, `tbuf`, `mux2ti`, `mux2tg`,
+`sermux`), so the resizer swaps drives within a family and never between the
+two mux styles; inputs carry `capacitance` and `rise_/fall_capacitance` (with
+ranges), tri-state outputs their capacitance while disabled (as einvn/ebufn
+Z); `max_capacitance` is the top of the load axis, 0.3 pF x drive as in the
+kit. Each datasheet says where each limit comes from.
+
+Regenerating after a cell change (e.g. on main after merging a redesign):
+
+    python -m flintmux.char --out build/newlib            # every cell, 3 corners
+    python -m flintmux.char.compare build/newlib          # against the committed set
+    python -m flintmux.char                               # write into the repo, commit
+
+`flintmux.char.compare` matches every value by its place and reports the worst
+ones; tolerances (stated in its docstring): delays/transitions 1 % or 1 ps,
+setup/hold 5 ps, energies 3 %, leakage and capacitances 2 %. Exit 1 if any
+value is outside.
 
 ## Reports
 

@@ -13,11 +13,17 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 3.54 / 3.53 |
+| D0 | input | 3.64 / 3.53 |
 | D1 | input | 3.65 / 3.53 |
 | CK | input | 32.78 / 31.96 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Limits (Liberty, typ)
+
+- cell_footprint "sermux": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 300 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_mux2_1: 300 fF); no table value is extrapolated. min_capacitance: the first load point.
 
 ## Physical
 
@@ -34,10 +40,10 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 200.9 / 171.6 | 297.2 / 260.2 |
-| D0 vs CK | hold_rising | -49.6 / -115.1 | -81.0 / -170.9 |
-| D1 vs CK | setup_falling | 140.6 / 205.1 | 214.9 / 318.0 |
-| D1 vs CK | hold_falling | -95.3 / -57.2 | -143.2 / -89.5 |
+| D0 vs CK | setup_rising | 194.9 / 169.8 | 290.9 / 258.6 |
+| D0 vs CK | hold_rising | -49.7 / -114.5 | -80.8 / -170.1 |
+| D1 vs CK | setup_falling | 138.1 / 201.0 | 212.4 / 313.1 |
+| D1 vs CK | hold_falling | -95.5 / -57.6 | -143.8 / -89.2 |
 
 ## Power
 

@@ -19,6 +19,12 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
+## Limits (Liberty, typ)
+
+- cell_footprint "sermux": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 600 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_mux2_1: 300 fF); no table value is extrapolated. min_capacitance: the first load point.
+
 ## Physical
 
 - Size 12.96 x 3.78 um = 48.99 um2 (27 CoreSites), row cell on CoreSite, taps in the rails.
@@ -34,10 +40,10 @@ Half-rate 2:1 serialiser (D0, D1, CK -> Y); nf output-inverter fingers.
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 198.6 / 170.3 | 293.1 / 258.9 |
-| D0 vs CK | hold_rising | -49.8 / -115.3 | -81.2 / -171.1 |
-| D1 vs CK | setup_falling | 140.6 / 200.3 | 213.9 / 313.7 |
-| D1 vs CK | hold_falling | -97.6 / -57.2 | -145.6 / -89.3 |
+| D0 vs CK | setup_rising | 192.7 / 169.5 | 289.1 / 256.6 |
+| D0 vs CK | hold_rising | -49.8 / -115.1 | -81.3 / -171.0 |
+| D1 vs CK | setup_falling | 138.1 / 197.6 | 212.6 / 309.5 |
+| D1 vs CK | hold_falling | -97.3 / -56.5 | -145.6 / -89.5 |
 
 ## Power
 
