@@ -21,19 +21,50 @@ Needs: the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`
 Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta klayout`.
 `make setup` checks each and names what is missing in one line.
 
+## In an OpenROAD-flow-scripts design
+
+After `make` in a clone (it builds the GDS, which is not committed), three lines in
+the design's `config.mk` (platform ihp-sg13g2):
+
+    export FLINTMUX_HOME = /path/to/flintmux
+    include $(FLINTMUX_HOME)/lib/flintmux.mk
+    export DONT_USE_CELLS += $(FLINTMUX_KIT_PEERS)
+
+`lib/flintmux.mk` sets `ADDITIONAL_LEFS` (cells/*/*.lef), `ADDITIONAL_GDS`
+(build/gds/), `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_` (lib/flintmux_<corner>.lib) and
+`CDL_FILE` (the platform's stdcell CDL followed by our hand CDLs, made into
+build/orfs/ when a target needs it). On this platform synthesis reads only the
+`ADDITIONAL_<CORNER>_LIBS`: plain `ADDITIONAL_LIBS` gives none of our cells. The third
+line is optional: it puts the kit cells ours replace (sg13g2_mux2, einvn, ebufn) on
+DONT_USE so synthesis maps onto ours. A missing GDS stops make with one line naming it
+and saying to run `make`. The tx4 block (`make block`, `blocks/tx4/config.mk`) takes
+the same include. `tests/test_orfs_include.py` runs ORFS's own gcd design (copied
+out of `$FLOW_HOME`) through synthesis with these lines and counts our cells.
+
 ## Make targets
 
 | target | what it does |
 |---|---|
 | `setup` | creates `.venv` (git-ignored) and installs `requirements.txt` (every package pinned); checks kit and tools |
-| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`) |
+| `build` (default) | regenerates every cell's GDS into `build/gds/` from its generator (`python -m flintmux build`), the LEF and datasheets into `build/views/cells/<name>/`, and each datasheet's layout picture into `build/datasheets/`; it never writes `cells/` or `lib/` |
+| `views` | the deliberate update of the committed views: LEF (`python -m flintmux.views.lef --commit`) and datasheets (`python -m flintmux.views.datasheet --commit`) into `cells/<name>/`; review the diff, then commit |
+| `views-liberty` | characterizes and writes the committed Liberty (`python -m flintmux.char --commit`: `cells/*/*.lib`, `lib/*.lib`; tens of minutes) |
+| `char` | characterizes into `build/views/` (compare with the committed files before `views-liberty`) |
 | `drc` | one batched GDS with every cell as an abutment array, the kit's `run_drc.py --no_density`; counts violations from the `.lyrdb` |
 | `lvs` | the kit's `run_lvs.py` for each cell against `cells/<name>/<name>.cdl` |
 | `sim` | Magic extraction, then the extracted netlist in ngspice against the Verilog model at typ and slow |
 | `check` | all of the above and the harness's own failure proofs, as pytest tests, with a summary table |
+| `unmet` | every goal check measured now against the unmet list (`python -m flintmux.verify.unmet --measure`) |
+| `release` | a versioned bundle (LEF, Liberty, Verilog, CDL, GDS, datasheets) in `build/release/flintmux-<version>/` and `.tar.gz`; refused with one line while `reports/unmet.toml` holds a row |
 | `clean` | removes `build/` |
 
 `python -m flintmux {build,drc,lvs,sim} [CELL ...]` runs one step on chosen cells.
+
+Committed views and regenerated ones are kept apart so a check can fail: `make check`
+compares the committed `cells/<name>/<name>.lef`, `datasheet.md` and `*.lib` (and `lib/`)
+with the ones regenerated from source into `build/`; nothing but `make views` /
+`make views-liberty` writes the committed files (`python -m flintmux.views.lef --check`
+compares the LEF alone).
 
 ## Layout
 
@@ -45,11 +76,15 @@ Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta kl
                              canvas), generators/ (one per cell family: place / route / add_pins),
                              library (the cell list), vectors (functional stimuli), build (GDS)
       verify/                layer 2: kit (kit DRC, kit LVS, Magic extraction), funcsim (extracted SPICE
-                             vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog)
-      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet
+                             vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog),
+                             crossviews (Liberty arcs vs specify, Liberty function vs Verilog),
+                             unmet (the unmet list and its goal checks)
+      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, release (bundle)
       char/                  layer 3: core (our ngspice characterization -> views.liberty), prbs
       block/                 layer 4: flow (the tx4 block through ORFS, DRC, LVS, STA, SDF sim)
+      tools.py               foundation: every external tool call (timeout, log, one error line)
       __main__.py            the command line on top: python -m flintmux {build,drc,lvs,sim}
+    lib/flintmux.mk          the ORFS include (LEF, GDS, Liberty, CDL for a design's config.mk)
     cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
 
@@ -88,6 +123,55 @@ records its cell's generator and why.
   25 C; slow = `mos_ss`, 1.08 V, 125 C. Tri-state outputs are judged Z when a copy
   with a weak pull-up and a copy with a weak pull-down disagree.
 
+## Checks that cannot be fooled (issue 14)
+
+Each is shown to fail by a test that plants the damage in a copy (`tests/cases/plants.toml`
+and the other case files), never in a committed file:
+
+- Template against the kit: the [row] rail layer, width and centring equal the VDD/VSS
+  rails of every kit CoreSite macro in `sg13g2_stdcell.lef`, and every kit signal pin has a
+  shape on the template's pin layer (`tests/test_template.py`; rail_width 0.40, rail or pin
+  layer Metal2 are caught). `rail_layer`, `pin_layer` and `tap_policy` are read by the row
+  frame (`layout/draw.py`), which refuses values it cannot draw; every [row] and [kit] key is
+  read by some module (a test), and the [slice] keys wait for the slice generators (a row of
+  the unmet list). rail_width 0.40 in a repository copy also makes every committed LEF stale
+  after `make build` (`tests/test_views.py`).
+- Verilog specify against Liberty (`verify/crossviews.py`): each Liberty arc maps to one
+  specify entry: combinational and three-state arcs to `(P => O)`, `rising_edge`/`falling_edge`
+  to `(posedge|negedge CK => (O +: D))` with D the ff's `next_state`, `setup_rising` to
+  `$setup(D, posedge CK, ..)`, `hold_falling` to `$hold(negedge CK, D, ..)`. Missing, extra and
+  unreadable entries fail, for every per-cell and library Liberty file.
+- Liberty `function`/`three_state` against the Verilog model in iverilog over the whole truth
+  table; a cell with `ff` groups is driven through a fixed 200-step walk of clock and data
+  changes while the Liberty side keeps the ff states.
+- XOR against every kit cell (`verify/xor.py`): an equal cell fails, and so does a near copy,
+  whose XOR on Activ/GatPoly/Metal1 is below 0.25 of its own area on those layers (ours sit at
+  0.55-0.71; kit mux2_1 with a 0.01 x 0.44 um sliver at 0.0004).
+- Every external tool call goes through `flintmux/tools.py`: a per-step timeout (`TIMEOUTS`;
+  `FLINTMUX_TIMEOUT=<s>` overrides them all), output in a log, and on a hang the tool's process
+  group killed and one line `<cell>: <step>: <tool> did not finish within N s (killed); see <log>`.
+  The characterization's ngspice pipe has a watchdog per command. A test puts sleeping fake
+  tools on PATH; another finds any subprocess call outside `tools.run`.
+- LVS failures name the first mismatching device and parameter (`W 0.64 vs 0.66 (layout vs
+  schematic)`), else net or pin, read from the kit deck's `.lvsdb` cross-reference.
+- No test is ever skipped or expected to fail: a missing kit, tool or cell is a failure that names it.
+
+## The unmet list
+
+`reports/unmet.toml` lists every goal figure the project claims and does not meet yet, one
+`[[unmet]]` table each with exactly `figure`, `goal`, `measured`, `command`, `issue`.
+`.ci/run` prints it after the test counts; `make release` refuses while it holds a row.
+`flintmux/verify/unmet.py` holds a small registry of goal checks, each reading a
+machine-checkable source (the max-rate table of `reports/eye.md`, `bench/peer_table.py` over
+our and the kit's Liberty, `reports/ci_time.toml`, the template) and returning met, the
+measured text and the numbers that measure it today. A row belongs to the goal whose pattern
+its figure matches (e.g. `^flintmux_tinv_1 area x delay`), so rows written by a cell's helper
+keep their wording and reasons. `tests/test_unmet.py` fails when a goal is not met and has no
+row, when a row's goal is met (remove it), when a row does not quote today's numbers, when a
+goal has two rows, or when no goal check measures a row (register one).
+`python -m flintmux.verify.unmet --write` adds and drops rows from the checks (a row that
+still quotes today's numbers is kept as written) and refuses while a row has no check.
+
 ## Packages named in the statement of work
 
 | package | status |
@@ -122,14 +206,14 @@ NMOS strip). Pins stay Metal1 bars of 0.26 um so the router can drop a Via1.
 
 ## Liberty (our own characterization)
 
-`python -m flintmux.char` (or `make char`) characterizes every cell from its **Magic-extracted layout netlist** with
+`python -m flintmux.char` (or `make char`, into `build/views/`; `--commit` / `make views-liberty` into the repository) characterizes every cell from its **Magic-extracted layout netlist** with
 ngspice and the kit models, one ngspice process per cell and corner, cells in
 parallel. The kit's own tables come from its pre-layout schematics, so our
 post-layout figures are the more honest ones and read 10-15 % slower for the
 same circuit. Corners as the kit names them: typ_1p20V_25C (mos_tt),
 slow_1p08V_125C (mos_ss), fast_1p32V_m40C (mos_ff); kit units and thresholds
 (delay 50 %, slew 20-80 %). Output is byte-identical for the same source: after
-a generator change, rerun `make char` and commit the `.lib` files with it
+a generator change, rerun `make views-liberty` and commit the `.lib` files with it
 (`make check` compares them byte for byte, re-simulates one arc per cell within
 10 %, and has OpenSTA read every file). `make check` starts that
 characterization in the background at the beginning of the run (log
@@ -140,7 +224,9 @@ trial one transient with a window sized for its offset and a 20 ps step limit
 (within 7.3 ps of a 5 ps-step run); the search predicts the limit from the
 measured clock-to-output pushout of each trial (its log is close to linear in
 the offset), ~6 transients a point. Datasheets are generated from the
-Liberty and LEF: `python -m flintmux.views.datasheet`.
+Verilog description, the hand CDL, the Liberty and the LEF: `python -m flintmux.views.datasheet`;
+each links a KLayout picture of the layout (kit layer colours) that `make` renders
+into `build/datasheets/` (`python -m flintmux.views.datasheet --pictures`; not committed).
 
 Conventions follow the kit's `sg13g2_stdcell_*.lib`: `cell_footprint` is the
 cell name without prefix and drive (`tinv`, `tbuf`, `mux2ti`, `mux2tg`,
