@@ -37,20 +37,21 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_tinv_16_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_16) {
     area : 56.2464;
+    cell_footprint : "tinv";
     cell_leakage_power : 3549;
     leakage_power () {
       value : 2302;
@@ -71,55 +72,60 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (Y) {
       direction : "output";
       function : "!A";
-      three_state : "TE_B";
       min_capacitance : 0.016;
-      max_capacitance : 2.4;
+      three_state : "TE_B";
+      max_capacitance : 4.8;
+      capacitance : 0.01449;
+      rise_capacitance : 0.01449;
+      rise_capacitance_range (0.01448, 0.0145);
+      fall_capacitance : 0.01449;
+      fall_capacitance_range (0.01448, 0.0145);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06782, 0.1214, 0.3098, 0.8081, 1.928", \
-            "0.09575, 0.1493, 0.3395, 0.8384, 1.958", \
-            "0.1453, 0.2144, 0.4107, 0.9108, 2.031", \
-            "0.2295, 0.3553, 0.6494, 1.193, 2.314", \
-            "0.2895, 0.4616, 0.86, 1.532, 2.691" \
+            "0.06782, 0.1214, 0.3098, 0.8081, 1.928, 3.793", \
+            "0.09575, 0.1493, 0.3395, 0.8384, 1.958, 3.824", \
+            "0.1453, 0.2144, 0.4107, 0.9108, 2.031, 3.897", \
+            "0.2295, 0.3553, 0.6494, 1.193, 2.314, 4.18", \
+            "0.2895, 0.4616, 0.86, 1.532, 2.691, 4.558" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05065, 0.1191, 0.378, 1.07, 2.627", \
-            "0.05231, 0.1191, 0.3784, 1.07, 2.627", \
-            "0.07969, 0.1421, 0.3812, 1.07, 2.627", \
-            "0.1781, 0.2625, 0.5, 1.105, 2.627", \
-            "0.2727, 0.3893, 0.6734, 1.265, 2.669" \
+            "0.05065, 0.1191, 0.378, 1.07, 2.627, 5.221", \
+            "0.05231, 0.1191, 0.3784, 1.07, 2.627, 5.221", \
+            "0.07969, 0.1421, 0.3812, 1.07, 2.627, 5.221", \
+            "0.1781, 0.2625, 0.5, 1.105, 2.627, 5.221", \
+            "0.2727, 0.3893, 0.6734, 1.265, 2.669, 5.221" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07149, 0.1101, 0.2421, 0.5889, 1.368", \
-            "0.09365, 0.1336, 0.2677, 0.6146, 1.394", \
-            "0.1407, 0.1957, 0.3409, 0.6902, 1.47", \
-            "0.2354, 0.3477, 0.5932, 1.007, 1.792", \
-            "0.306, 0.465, 0.8179, 1.364, 2.22" \
+            "0.07149, 0.1101, 0.2421, 0.5888, 1.368, 2.666", \
+            "0.09365, 0.1336, 0.2677, 0.6146, 1.394, 2.692", \
+            "0.1407, 0.1957, 0.3409, 0.6902, 1.47, 2.769", \
+            "0.2354, 0.3477, 0.5932, 1.007, 1.792, 3.091", \
+            "0.306, 0.465, 0.8179, 1.364, 2.22, 3.522" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04274, 0.08931, 0.262, 0.7235, 1.761", \
-            "0.0437, 0.08944, 0.2622, 0.7236, 1.761", \
-            "0.06299, 0.1109, 0.2687, 0.7236, 1.761", \
-            "0.1562, 0.2263, 0.394, 0.7788, 1.763", \
-            "0.2527, 0.3548, 0.5677, 0.9617, 1.84" \
+            "0.04274, 0.08931, 0.262, 0.7235, 1.761, 3.489", \
+            "0.0437, 0.08944, 0.2622, 0.7236, 1.761, 3.489", \
+            "0.06299, 0.1109, 0.2687, 0.7236, 1.761, 3.489", \
+            "0.1562, 0.2263, 0.394, 0.7788, 1.763, 3.489", \
+            "0.2527, 0.3548, 0.5677, 0.9617, 1.84, 3.493" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03507, 0.08041, 0.2562, 0.721, 1.765", \
-            "0.06445, 0.1122, 0.2876, 0.7525, 1.797", \
-            "0.1019, 0.1941, 0.3841, 0.8487, 1.893", \
-            "0.09327, 0.3134, 0.7042, 1.233, 2.276", \
-            "-0.02937, 0.3204, 0.9337, 1.706, 2.788" \
+            "0.03507, 0.08041, 0.2562, 0.7208, 1.765, 3.505", \
+            "0.06445, 0.1122, 0.2876, 0.7525, 1.797, 3.537", \
+            "0.1019, 0.1941, 0.3841, 0.8487, 1.893, 3.633", \
+            "0.09327, 0.3134, 0.7042, 1.233, 2.276, 4.016", \
+            "-0.02937, 0.3204, 0.9337, 1.706, 2.788, 4.527" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0311, 0.1079, 0.3753, 1.07, 2.627", \
-            "0.04355, 0.1102, 0.3751, 1.07, 2.627", \
-            "0.09269, 0.1654, 0.3851, 1.07, 2.627", \
-            "0.2404, 0.3829, 0.6184, 1.143, 2.627", \
-            "0.415, 0.6139, 0.9373, 1.439, 2.707" \
+            "0.0311, 0.1079, 0.3753, 1.07, 2.627, 5.221", \
+            "0.04355, 0.1102, 0.3751, 1.07, 2.627, 5.221", \
+            "0.09269, 0.1654, 0.3851, 1.07, 2.627, 5.221", \
+            "0.2404, 0.3829, 0.6184, 1.143, 2.627, 5.221", \
+            "0.415, 0.6139, 0.9373, 1.439, 2.707, 5.221" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.09411, 0.1337, 0.2641, 0.6049, 1.37", \
-            "0.1279, 0.1683, 0.2984, 0.6392, 1.405", \
-            "0.213, 0.2567, 0.3872, 0.7277, 1.493", \
-            "0.3678, 0.4312, 0.5688, 0.9081, 1.671", \
-            "0.4714, 0.5553, 0.7085, 1.046, 1.809" \
+            "0.09411, 0.1337, 0.264, 0.6049, 1.37, 2.645", \
+            "0.1279, 0.1683, 0.2984, 0.6392, 1.405, 2.679", \
+            "0.213, 0.2567, 0.3872, 0.7277, 1.493, 2.768", \
+            "0.3678, 0.4312, 0.5688, 0.9081, 1.671, 2.945", \
+            "0.4714, 0.5553, 0.7085, 1.046, 1.809, 3.081" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1051, 0.09411, 0.2623, 0.7236, 1.761", \
-            "0.07439, 0.09412, 0.2625, 0.7237, 1.761", \
-            "0.0672, 0.09906, 0.2631, 0.7236, 1.761", \
-            "0.1109, 0.1337, 0.2736, 0.7245, 1.76", \
-            "0.1573, 0.1782, 0.2969, 0.7293, 1.762" \
+            "0.1051, 0.09411, 0.2623, 0.7235, 1.761, 3.489", \
+            "0.07439, 0.09412, 0.2625, 0.7237, 1.761, 3.489", \
+            "0.0672, 0.09906, 0.2631, 0.7236, 1.761, 3.489", \
+            "0.1109, 0.1337, 0.2736, 0.7245, 1.76, 3.489", \
+            "0.1573, 0.1782, 0.2969, 0.7293, 1.762, 3.489" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05156, 0.05156, 0.05156, 0.05156, 0.05156", \
-            "0.08701, 0.08701, 0.08701, 0.08701, 0.08701", \
-            "0.1456, 0.1456, 0.1456, 0.1456, 0.1456", \
-            "0.2624, 0.2624, 0.2624, 0.2624, 0.2624", \
-            "0.342, 0.342, 0.342, 0.342, 0.342" \
+            "0.05156, 0.05156, 0.05156, 0.05156, 0.05156, 0.05156", \
+            "0.08701, 0.08701, 0.08701, 0.08701, 0.08701, 0.08701", \
+            "0.1456, 0.1456, 0.1456, 0.1456, 0.1456, 0.1456", \
+            "0.2624, 0.2624, 0.2624, 0.2624, 0.2624, 0.2624", \
+            "0.342, 0.342, 0.342, 0.342, 0.342, 0.342" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.029, 0.029, 0.029, 0.029, 0.029", \
-            "0.05126, 0.05126, 0.05126, 0.05126, 0.05126", \
-            "0.1103, 0.1103, 0.1103, 0.1103, 0.1103", \
-            "0.2962, 0.2962, 0.2962, 0.2962, 0.2962", \
-            "0.4894, 0.4894, 0.4894, 0.4894, 0.4894" \
+            "0.029, 0.029, 0.029, 0.029, 0.029, 0.029", \
+            "0.05126, 0.05126, 0.05126, 0.05126, 0.05126, 0.05126", \
+            "0.1103, 0.1103, 0.1103, 0.1103, 0.1103, 0.1103", \
+            "0.2962, 0.2962, 0.2962, 0.2962, 0.2962, 0.2962", \
+            "0.4894, 0.4894, 0.4894, 0.4894, 0.4894, 0.4894" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01551, 0.01551, 0.01551, 0.01551, 0.01551", \
-            "0.008709, 0.008709, 0.008709, 0.008709, 0.008709", \
-            "-0.001894, -0.001894, -0.001894, -0.001894, -0.001894", \
-            "-0.03484, -0.03484, -0.03484, -0.03484, -0.03484", \
-            "-0.07473, -0.07473, -0.07473, -0.07473, -0.07473" \
+            "0.01551, 0.01551, 0.01551, 0.01551, 0.01551, 0.01551", \
+            "0.008709, 0.008709, 0.008709, 0.008709, 0.008709, 0.008709", \
+            "-0.001894, -0.001894, -0.001894, -0.001894, -0.001894, -0.001894", \
+            "-0.03484, -0.03484, -0.03484, -0.03484, -0.03484, -0.03484", \
+            "-0.07473, -0.07473, -0.07473, -0.07473, -0.07473, -0.07473" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02327, 0.02327, 0.02327, 0.02327, 0.02327", \
-            "0.07574, 0.07574, 0.07574, 0.07574, 0.07574", \
-            "0.2409, 0.2409, 0.2409, 0.2409, 0.2409", \
-            "0.9131, 0.9131, 0.9131, 0.9131, 0.9131", \
-            "1.813, 1.813, 1.813, 1.813, 1.813" \
+            "0.02327, 0.02327, 0.02327, 0.02327, 0.02327, 0.02327", \
+            "0.07574, 0.07574, 0.07574, 0.07574, 0.07574, 0.07574", \
+            "0.2409, 0.2409, 0.2409, 0.2409, 0.2409, 0.2409", \
+            "0.9131, 0.9131, 0.9131, 0.9131, 0.9131, 0.9131", \
+            "1.813, 1.813, 1.813, 1.813, 1.813, 1.813" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06554, 0.06709, 0.06789, 0.01615, -0.07888", \
-            "0.06312, 0.06485, 0.06674, 0.06839, 0.06159", \
-            "0.0627, 0.06398, 0.06615, 0.06754, 0.06647", \
-            "0.07309, 0.07081, 0.06894, 0.06857, 0.06925", \
-            "0.09605, 0.09049, 0.0816, 0.07534, 0.07245" \
+            "0.06554, 0.06709, 0.06789, 0.02058, -0.1542, 0.07001", \
+            "0.06312, 0.06485, 0.06674, 0.06873, 0.06159, 0.05473", \
+            "0.0627, 0.06398, 0.06615, 0.06754, 0.06647, 0.06971", \
+            "0.07309, 0.07081, 0.06894, 0.06857, 0.06925, 0.06992", \
+            "0.09605, 0.09049, 0.0816, 0.07534, 0.07245, 0.07089" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.001787, 0.003324, 0.003582, 0.00423, 0.004645", \
-            "-0.0003586, 0.0009767, 0.002081, 0.002896, 0.003281", \
-            "-0.001069, -0.0003027, 0.0012, 0.002392, 0.003021", \
-            "0.008336, 0.006423, 0.004289, 0.003468, 0.003414", \
-            "0.03075, 0.02557, 0.0171, 0.01062, 0.00718" \
+            "0.001787, 0.003324, 0.003584, 0.004374, 0.004257, 0.004452", \
+            "-0.0003586, 0.0009767, 0.002082, 0.002896, 0.003281, 0.003522", \
+            "-0.001069, -0.0003027, 0.0012, 0.002392, 0.003021, 0.003361", \
+            "0.008336, 0.006423, 0.004289, 0.003468, 0.003414, 0.003527", \
+            "0.03075, 0.02557, 0.0171, 0.01062, 0.00718, 0.005692" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04416, 0.04482, 0.04518, 0.04532, 0.04574", \
-            "0.04316, 0.04381, 0.04438, 0.04495, 0.04537", \
-            "0.04363, 0.04411, 0.04464, 0.04494, 0.04529", \
-            "0.04754, 0.04721, 0.04718, 0.04759, 0.04798", \
-            "0.05329, 0.05228, 0.05176, 0.05177, 0.05204" \
+            "0.04416, 0.04482, 0.04518, 0.04572, 0.04616, 0.04649", \
+            "0.04316, 0.04381, 0.04438, 0.04495, 0.04537, 0.04571", \
+            "0.04363, 0.04411, 0.04464, 0.04494, 0.04529, 0.04559", \
+            "0.04754, 0.04721, 0.04718, 0.04759, 0.04798, 0.04829", \
+            "0.05329, 0.05228, 0.05176, 0.05177, 0.05204, 0.05231" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03817, 0.03901, 0.03801, 0.03883, 0.03887", \
-            "0.03761, 0.03778, 0.03789, 0.03796, 0.03818", \
-            "0.03764, 0.03794, 0.03839, 0.03874, 0.03899", \
-            "0.03982, 0.04018, 0.04061, 0.04093, 0.04115", \
-            "0.04388, 0.04421, 0.0446, 0.04497, 0.04523" \
+            "0.03817, 0.03901, 0.03802, 0.03873, 0.03884, 0.03902", \
+            "0.03761, 0.03778, 0.03789, 0.03796, 0.03818, 0.03836", \
+            "0.03764, 0.03794, 0.03839, 0.03874, 0.03899, 0.03918", \
+            "0.03982, 0.04018, 0.04061, 0.04093, 0.04115, 0.04133", \
+            "0.04388, 0.04421, 0.0446, 0.04497, 0.04523, 0.04541" \
           );
         }
       }

@@ -37,20 +37,21 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_tinv_16_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_16) {
     area : 56.2464;
+    cell_footprint : "tinv";
     cell_leakage_power : 649.8;
     leakage_power () {
       value : 877;
@@ -71,55 +72,60 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (Y) {
       direction : "output";
       function : "!A";
-      three_state : "TE_B";
       min_capacitance : 0.016;
-      max_capacitance : 2.4;
+      three_state : "TE_B";
+      max_capacitance : 4.8;
+      capacitance : 0.01412;
+      rise_capacitance : 0.01412;
+      rise_capacitance_range (0.01411, 0.01413);
+      fall_capacitance : 0.01412;
+      fall_capacitance_range (0.01411, 0.01413);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04587, 0.08018, 0.2003, 0.5165, 1.228", \
-            "0.06786, 0.1035, 0.2246, 0.5422, 1.254", \
-            "0.09898, 0.1505, 0.2875, 0.6056, 1.318", \
-            "0.1552, 0.2449, 0.4608, 0.8516, 1.573", \
-            "0.1968, 0.3174, 0.6047, 1.097, 1.911" \
+            "0.04587, 0.08018, 0.2003, 0.517, 1.229, 2.414", \
+            "0.06786, 0.1035, 0.2246, 0.5422, 1.254, 2.44", \
+            "0.09898, 0.1505, 0.2875, 0.6056, 1.318, 2.504", \
+            "0.1552, 0.2449, 0.4608, 0.8516, 1.573, 2.759", \
+            "0.1968, 0.3174, 0.6047, 1.097, 1.911, 3.1" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03376, 0.07783, 0.2447, 0.6911, 1.696", \
-            "0.0397, 0.07974, 0.2448, 0.6912, 1.696", \
-            "0.06632, 0.1092, 0.2571, 0.6913, 1.696", \
-            "0.1444, 0.2091, 0.3821, 0.7691, 1.707", \
-            "0.2178, 0.3063, 0.5223, 0.9461, 1.815" \
+            "0.03376, 0.07783, 0.2447, 0.6911, 1.696, 3.369", \
+            "0.0397, 0.07974, 0.2448, 0.6912, 1.696, 3.369", \
+            "0.06632, 0.1092, 0.2571, 0.6913, 1.696, 3.369", \
+            "0.1444, 0.2091, 0.3821, 0.7691, 1.707, 3.369", \
+            "0.2178, 0.3063, 0.5223, 0.9461, 1.815, 3.392" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0475, 0.07144, 0.1516, 0.3598, 0.8301", \
-            "0.06457, 0.09096, 0.1725, 0.3829, 0.8528", \
-            "0.09661, 0.1382, 0.2402, 0.454, 0.9247", \
-            "0.1546, 0.2368, 0.4223, 0.7232, 1.222", \
-            "0.2001, 0.3127, 0.5716, 0.9811, 1.591" \
+            "0.0475, 0.07144, 0.1516, 0.3607, 0.8305, 1.613", \
+            "0.06457, 0.09096, 0.1725, 0.3829, 0.8528, 1.635", \
+            "0.09661, 0.1382, 0.2402, 0.454, 0.9247, 1.708", \
+            "0.1546, 0.2368, 0.4223, 0.7232, 1.222, 2.006", \
+            "0.2001, 0.3127, 0.5716, 0.9811, 1.591, 2.404" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02722, 0.05557, 0.1603, 0.4406, 1.071", \
-            "0.03056, 0.05761, 0.1607, 0.4411, 1.071", \
-            "0.05119, 0.08357, 0.1777, 0.4419, 1.071", \
-            "0.1321, 0.1851, 0.3048, 0.5457, 1.1", \
-            "0.2085, 0.2869, 0.451, 0.7258, 1.247" \
+            "0.02722, 0.05557, 0.1603, 0.4406, 1.071, 2.121", \
+            "0.03056, 0.05761, 0.1607, 0.441, 1.071, 2.121", \
+            "0.05119, 0.08357, 0.1777, 0.4419, 1.071, 2.121", \
+            "0.1321, 0.1851, 0.3048, 0.5457, 1.1, 2.121", \
+            "0.2085, 0.2869, 0.451, 0.7258, 1.247, 2.18" \
           );
         }
       }
@@ -127,48 +133,48 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02553, 0.05652, 0.1752, 0.4896, 1.196", \
-            "0.04794, 0.08692, 0.2053, 0.5195, 1.226", \
-            "0.06413, 0.1457, 0.2966, 0.611, 1.318", \
-            "-0.004422, 0.1834, 0.5248, 0.9719, 1.682", \
-            "-0.1924, 0.11, 0.6378, 1.312, 2.168" \
+            "0.02553, 0.05652, 0.1752, 0.4896, 1.196, 2.374", \
+            "0.04794, 0.08692, 0.2053, 0.5195, 1.226, 2.404", \
+            "0.06413, 0.1457, 0.2966, 0.611, 1.318, 2.495", \
+            "-0.004422, 0.1834, 0.5248, 0.9719, 1.682, 2.859", \
+            "-0.1924, 0.11, 0.6378, 1.312, 2.168, 3.345" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02046, 0.07028, 0.2434, 0.6912, 1.696", \
-            "0.03611, 0.07643, 0.2435, 0.6913, 1.696", \
-            "0.0764, 0.1342, 0.2663, 0.6912, 1.696", \
-            "0.1993, 0.3101, 0.499, 0.8179, 1.703", \
-            "0.3451, 0.4901, 0.7589, 1.148, 1.87" \
+            "0.02046, 0.07028, 0.2434, 0.6912, 1.696, 3.369", \
+            "0.03611, 0.07643, 0.2435, 0.6913, 1.696, 3.369", \
+            "0.0764, 0.1342, 0.2663, 0.6912, 1.696, 3.369", \
+            "0.1993, 0.3101, 0.499, 0.8179, 1.703, 3.369", \
+            "0.3451, 0.4901, 0.7589, 1.148, 1.87, 3.383" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06186, 0.08714, 0.1674, 0.3757, 0.8449", \
-            "0.09412, 0.1199, 0.1999, 0.4083, 0.8768", \
-            "0.1543, 0.185, 0.2664, 0.4748, 0.943", \
-            "0.2519, 0.2995, 0.3906, 0.5983, 1.065", \
-            "0.3148, 0.3786, 0.4869, 0.6968, 1.163" \
+            "0.06186, 0.08714, 0.1674, 0.3757, 0.8439, 1.624", \
+            "0.09412, 0.1199, 0.1999, 0.4083, 0.8768, 1.657", \
+            "0.1543, 0.185, 0.2664, 0.4748, 0.943, 1.723", \
+            "0.2519, 0.2995, 0.3906, 0.5983, 1.065, 1.845", \
+            "0.3148, 0.3786, 0.4869, 0.6968, 1.163, 1.943" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06548, 0.05909, 0.1606, 0.4407, 1.071", \
-            "0.04197, 0.05934, 0.1609, 0.441, 1.071", \
-            "0.0486, 0.06582, 0.1623, 0.441, 1.071", \
-            "0.08423, 0.09787, 0.1753, 0.4429, 1.071", \
-            "0.1199, 0.1335, 0.2006, 0.4514, 1.073" \
+            "0.06548, 0.05909, 0.1606, 0.4407, 1.071, 2.121", \
+            "0.04197, 0.05934, 0.1609, 0.441, 1.071, 2.121", \
+            "0.0486, 0.06582, 0.1623, 0.441, 1.071, 2.121", \
+            "0.08423, 0.09787, 0.1753, 0.4429, 1.071, 2.121", \
+            "0.1199, 0.1335, 0.2006, 0.4514, 1.073, 2.121" \
           );
         }
       }
@@ -176,98 +182,98 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03548, 0.03548, 0.03548, 0.03548, 0.03548", \
-            "0.06276, 0.06276, 0.06276, 0.06276, 0.06276", \
-            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
-            "0.1893, 0.1893, 0.1893, 0.1893, 0.1893", \
-            "0.2426, 0.2426, 0.2426, 0.2426, 0.2426" \
+            "0.03548, 0.03548, 0.03548, 0.03548, 0.03548, 0.03548", \
+            "0.06276, 0.06276, 0.06276, 0.06276, 0.06276, 0.06276", \
+            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
+            "0.1893, 0.1893, 0.1893, 0.1893, 0.1893, 0.1893", \
+            "0.2426, 0.2426, 0.2426, 0.2426, 0.2426, 0.2426" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01837, 0.01837, 0.01837, 0.01837, 0.01837", \
-            "0.03933, 0.03933, 0.03933, 0.03933, 0.03933", \
-            "0.09513, 0.09513, 0.09513, 0.09513, 0.09513", \
-            "0.2537, 0.2537, 0.2537, 0.2537, 0.2537", \
-            "0.4242, 0.4242, 0.4242, 0.4242, 0.4242" \
+            "0.01837, 0.01837, 0.01837, 0.01837, 0.01837, 0.01837", \
+            "0.03933, 0.03933, 0.03933, 0.03933, 0.03933, 0.03933", \
+            "0.09513, 0.09513, 0.09513, 0.09513, 0.09513, 0.09513", \
+            "0.2537, 0.2537, 0.2537, 0.2537, 0.2537, 0.2537", \
+            "0.4242, 0.4242, 0.4242, 0.4242, 0.4242, 0.4242" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.008943, 0.008943, 0.008943, 0.008943, 0.008943", \
-            "0.00608, 0.00608, 0.00608, 0.00608, 0.00608", \
-            "0.003017, 0.003017, 0.003017, 0.003017, 0.003017", \
-            "-0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129", \
-            "-0.001367, -0.001367, -0.001367, -0.001367, -0.001367" \
+            "0.008943, 0.008943, 0.008943, 0.008943, 0.008943, 0.008943", \
+            "0.00608, 0.00608, 0.00608, 0.00608, 0.00608, 0.00608", \
+            "0.003017, 0.003017, 0.003017, 0.003017, 0.003017, 0.003017", \
+            "-0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129", \
+            "-0.001367, -0.001367, -0.001367, -0.001367, -0.001367, -0.001367" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01823, 0.01823, 0.01823, 0.01823, 0.01823", \
-            "0.07381, 0.07381, 0.07381, 0.07381, 0.07381", \
-            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
-            "0.939, 0.939, 0.939, 0.939, 0.939", \
-            "1.869, 1.869, 1.869, 1.869, 1.869" \
+            "0.01823, 0.01823, 0.01823, 0.01823, 0.01823, 0.01823", \
+            "0.07381, 0.07381, 0.07381, 0.07381, 0.07381, 0.07381", \
+            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
+            "0.939, 0.939, 0.939, 0.939, 0.939, 0.939", \
+            "1.869, 1.869, 1.869, 1.869, 1.869, 1.869" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08439, 0.08574, 0.08624, 0.08836, 0.08595", \
-            "0.08156, 0.08265, 0.08582, 0.08899, 0.09063", \
-            "0.08374, 0.08349, 0.08448, 0.08702, 0.08841", \
-            "0.1214, 0.1145, 0.1037, 0.09587, 0.09206", \
-            "0.1819, 0.1713, 0.1488, 0.1254, 0.1092" \
+            "0.08439, 0.08574, 0.08624, 0.09243, 0.08574, -0.01746", \
+            "0.08156, 0.08265, 0.08582, 0.08888, 0.0902, 0.09144", \
+            "0.08374, 0.08349, 0.08448, 0.08702, 0.08841, 0.08542", \
+            "0.1214, 0.1145, 0.1037, 0.09587, 0.09206, 0.08998", \
+            "0.1819, 0.1713, 0.1488, 0.1254, 0.1092, 0.1007" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0003392, 0.002119, 0.002429, 0.002965, 0.004038", \
-            "-0.00252, -0.001032, 0.0007599, 0.002091, 0.002583", \
-            "-0.0008885, -0.0008981, 0.00003514, 0.001132, 0.001845", \
-            "0.03394, 0.02725, 0.017, 0.009939, 0.006341", \
-            "0.09388, 0.08279, 0.05986, 0.03727, 0.02234" \
+            "0.0003392, 0.002119, 0.00245, 0.003344, 0.003573, 0.003722", \
+            "-0.00252, -0.001032, 0.0007599, 0.002107, 0.0026, 0.002846", \
+            "-0.0008885, -0.0008981, 0.00003515, 0.001132, 0.001845, 0.002199", \
+            "0.03394, 0.02725, 0.017, 0.009939, 0.006341, 0.004783", \
+            "0.09388, 0.08279, 0.05986, 0.03727, 0.02234, 0.01462" \
           );
         }
       }
       internal_power () {
         related_pin : "TE_B";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0564, 0.05659, 0.05732, 0.0574, 0.05777", \
-            "0.05527, 0.05603, 0.05713, 0.05679, 0.05717", \
-            "0.05714, 0.05727, 0.05778, 0.05858, 0.05904", \
-            "0.06717, 0.0658, 0.06515, 0.06525, 0.06546", \
-            "0.08084, 0.0785, 0.07705, 0.07651, 0.07652" \
+            "0.0564, 0.05659, 0.05732, 0.0574, 0.05767, 0.05806", \
+            "0.05527, 0.05603, 0.05713, 0.05679, 0.05717, 0.05746", \
+            "0.05714, 0.05727, 0.05778, 0.05858, 0.05904, 0.05935", \
+            "0.06717, 0.0658, 0.06515, 0.06525, 0.06546, 0.06567", \
+            "0.08084, 0.0785, 0.07705, 0.07651, 0.07652, 0.0767" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4");
+          index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04782, 0.04819, 0.0477, 0.04804, 0.04759", \
-            "0.04691, 0.04729, 0.04748, 0.04726, 0.04744", \
-            "0.04787, 0.04827, 0.04863, 0.04883, 0.04902", \
-            "0.05468, 0.05513, 0.05559, 0.05592, 0.05612", \
-            "0.06546, 0.06596, 0.06646, 0.06687, 0.06714" \
+            "0.04782, 0.04819, 0.0477, 0.04804, 0.0482, 0.04834", \
+            "0.04691, 0.04729, 0.04748, 0.04726, 0.04744, 0.04758", \
+            "0.04787, 0.04827, 0.04863, 0.04883, 0.04902, 0.04915", \
+            "0.05468, 0.05513, 0.05559, 0.05592, 0.05612, 0.05626", \
+            "0.06546, 0.06596, 0.06646, 0.06687, 0.06714, 0.06729" \
           );
         }
       }

@@ -1,12 +1,13 @@
 """Compare a freshly characterized Liberty set with another one (by default the committed one),
 value by value, within stated tolerances.
 
-    python -m flintmux.char.compare NEW_ROOT [--ref ROOT] [--corner C ...] [CELL ...]
+    python -m flintmux.char.compare [--new ROOT] [--ref ROOT] [--corner C ...] [--common] [CELL ...]
 
-NEW_ROOT and ROOT hold cells/<cell>/<cell>_<corner>.lib (what ``python -m flintmux.char
---out NEW_ROOT`` writes). Every number of every group is matched by its place (cell, pin,
-timing group keyed by related_pin / timing_type / when, table name, row, column); a group or
-value that is in one set and not in the other is reported as a structural difference.
+--new (default build/views, where ``python -m flintmux.char`` writes) and --ref (default
+the repository) hold cells/<cell>/<cell>_<corner>.lib. Every number of every group is
+matched by its place (cell, pin, timing group keyed by related_pin / timing_type / when,
+table name, row, column); a group or value that is in one set and not in the other is
+reported as a structural difference (--common: counted, not judged).
 
 Tolerances (a value passes if it is within EITHER the relative OR the absolute bound; the
 absolute bound keeps values near zero from failing on noise):
@@ -190,7 +191,8 @@ def main(argv=None) -> int:
     from flintmux.layout.library import CELLS
     from flintmux.layout.template import ROOT
     ap = argparse.ArgumentParser(prog="python -m flintmux.char.compare", description=__doc__.splitlines()[0])
-    ap.add_argument("new", type=Path, help="root of the new set (cells/<cell>/<cell>_<corner>.lib)")
+    ap.add_argument("--new", type=Path, default=None,
+                    help="root of the new set (cells/<cell>/<cell>_<corner>.lib; default build/views)")
     ap.add_argument("--ref", type=Path, default=ROOT, help="root of the reference set (default: the repo)")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
     ap.add_argument("--common", action="store_true",
@@ -199,6 +201,9 @@ def main(argv=None) -> int:
                          "counted, not failed")
     ap.add_argument("cells", nargs="*", help="cells (default: every cell with a file in the new set)")
     a = ap.parse_intermixed_args(argv)
+    if a.new is None:
+        from flintmux.layout.build import BUILD
+        a.new = BUILD / "views"
     corners = a.corner or list(CORNERS)
     cells = a.cells or sorted(n for n in CELLS if any((a.new / "cells" / n / f"{n}_{k}.lib").is_file()
                                                       for k in corners))

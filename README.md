@@ -238,9 +238,9 @@ kit. Each datasheet says where each limit comes from.
 
 Regenerating after a cell change (e.g. on main after merging a redesign):
 
-    python -m flintmux.char --out build/newlib            # every cell, 3 corners
-    python -m flintmux.char.compare build/newlib          # against the committed set
-    python -m flintmux.char                               # write into the repo, commit
+    python -m flintmux.char                  # every cell, 3 corners, into build/views
+    python -m flintmux.char.compare          # build/views against the committed set
+    python -m flintmux.char --commit         # write the committed .lib files, then commit
 
 `flintmux.char.compare` matches every value by its place and reports the worst
 ones; tolerances (stated in its docstring): delays/transitions 1 % or 1 ps,
