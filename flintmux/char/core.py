@@ -73,6 +73,7 @@ DISABLE_FRAC = 0.10      # disable: output current down to 10 % of its static va
 SETTLE_FRAC = 0.02       # an output counts as settled within 2 % VDD of its rail
 T0 = 50.37e-12           # first edge; fractional ps keeps breakpoints off round times
 MAX_RETRY = 6
+AVG_FRAC = 0.05          # static currents for the energy correction: mean over 5 % of a window
 # A static input is a PULSE whose levels are equal; its edges (every 10 ns) still set
 # breakpoints, and every breakpoint restarts the step control at a tiny step. The long
 # leakage transient puts them past its end (STATIC_FAR): with them, 10 us took 24600 steps
@@ -257,6 +258,16 @@ class Ngspice:
         except Exception:
             self.p.kill()
         self.log.close()
+
+
+def avg(name: str, expr: str, t: float, w: float) -> str:
+    """A static current for the energy's leakage correction: the mean of `expr` over the last
+    AVG_FRAC of the window before `t` (at least 20 ps), not a sample at `t`. Trapezoidal
+    integration rings on capacitor currents once the steps grow: single samples were seen
+    15-28 uA off on flintmux_tinv_16 (slow, fastest slew), and times a window of 5-13 ns that
+    made internal energies of -0.15 .. 0.02 pJ where the neighbours read 0.067."""
+    d = max(20e-12, AVG_FRAC * w)
+    return f"meas tran {name} AVG {expr} FROM={max(1e-12, t - d):.6g} TO={t:.6g}"
 
 
 def _die_with_parent():
@@ -494,10 +505,10 @@ class Characterizer:
                           f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}",
                           f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
                           f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                          f"meas tran ia{k} FIND i(vdd) AT={ta:.6g}",
-                          f"meas tran ib{k} FIND i(vdd) AT={tb - 1e-12:.6g}",
-                          f"meas tran oa{k} FIND i(vm{o}) AT={ta:.6g}",
-                          f"meas tran ob{k} FIND i(vm{o}) AT={tb - 1e-12:.6g}"]
+                          avg(f"ia{k}", "i(vdd)", ta, w),
+                          avg(f"ib{k}", "i(vdd)", tb - 1e-12, w),
+                          avg(f"oa{k}", f"i(vm{o})", ta, w),
+                          avg(f"ob{k}", f"i(vm{o})", tb - 1e-12, w)]
             if arc.kind == "three_state_disable":
                 # keep the waveform for the second measurement (threshold known only now)
                 r = self._disable(ng, cmds, tstop, tmax, m, p, o, t1, dir1)
@@ -616,8 +627,8 @@ class Characterizer:
                     for k, ta, tb in ((1, t1, t2), (2, t2, tstop)):
                         m += [f"meas tran qi{k} INTEG i(v{p}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
                               f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                              f"meas tran ia{k} FIND i(vdd) AT={ta:.6g}",
-                              f"meas tran ib{k} FIND i(vdd) AT={tb - 1e-12:.6g}",
+                              avg(f"ia{k}", "i(vdd)", ta, w),
+                              avg(f"ib{k}", "i(vdd)", tb - 1e-12, w),
                               f"meas tran ii{k} FIND i(v{p}) AT={tb - 1e-12:.6g}"]
                     r = self._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
                     need = [f"{x}{k}" for x in ("qi", "q", "ia", "ib", "ii") for k in (1, 2)]
@@ -817,10 +828,10 @@ class SeqCharacterizer:
                       f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}",
                       f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
                       f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                      f"meas tran ia{k} FIND i(vdd) AT={ta:.6g}",
-                      f"meas tran ib{k} FIND i(vdd) AT={tb - 1e-12:.6g}",
-                      f"meas tran oa{k} FIND i(vm{o}) AT={ta:.6g}",
-                      f"meas tran ob{k} FIND i(vm{o}) AT={tb - 1e-12:.6g}"]
+                      avg(f"ia{k}", "i(vdd)", ta, w),
+                      avg(f"ib{k}", "i(vdd)", tb - 1e-12, w),
+                      avg(f"oa{k}", f"i(vm{o})", ta, w),
+                      avg(f"ob{k}", f"i(vm{o})", tb - 1e-12, w)]
             r = self.ch._tran(ng, cmds, tstop, tmax, m)
             ok, res = self.ch._judge(r, edges, w, ramp, load)
             if ok:
