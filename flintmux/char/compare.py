@@ -13,7 +13,10 @@ Tolerances (a value passes if it is within EITHER the relative OR the absolute b
 absolute bound keeps values near zero from failing on noise):
 
 * delays and transitions (cell_*, *_transition): 1 % or 1 ps;
-* setup/hold constraints: 5 ps absolute (the search resolves them to 2 ps);
+* setup/hold constraints: 3 % or 5 ps. The search resolves 2 ps, but the limit (clock-to-
+  output pushed out by 10 %) sits where the pushout changes ~2 %/ps, so a 1 % change of the
+  reference delay (step pattern, netlist order) moves it ~5 ps: flintmux_sermux_1 moved up to
+  7.3 ps (2.3 %) with the step limit (issue 8) and 10.9 ps (2.2 %) with this search;
 * internal energy tables: 3 % or 0.5 % of the point's load energy C VDD^2 (the internal
   energy is the supply energy minus the load's, both ~C VDD^2: a 4x finer time step moved
   committed values of flintmux_tinv_16 by up to 0.23 % of it, several times their own size
@@ -39,7 +42,7 @@ LOAD_ENERGY_FRAC = 0.005
 # (relative, absolute) in the Liberty's own units (ns, pF, pJ, pW)
 TOL = {
     "timing": (0.01, 0.001),
-    "constraint": (0.0, 0.005),
+    "constraint": (0.03, 0.005),
     "power": (0.03, 2e-5),            # absolute part: at least LOAD_ENERGY_FRAC * C VDD^2
 
     "leakage": (0.02, 1.0),

@@ -1,0 +1,86 @@
+# Characterization: where the time goes, what was cut, and what it cost in accuracy
+
+Issue 15 (CI time). Measured on the 8-core build machine under `taskset` on two cores
+(6,7) that other helpers' ngspice runs shared at times: seconds are indicative, transient
+counts are exact.
+
+## Profile before (main at e2ba7e3), one cell/corner on one core
+
+flintmux_sermux_1, typ (instrumented run of `SeqCharacterizer`): **860 s**
+
+| part | transients | s | s / transient |
+|---|---|---|---|
+| clock -> Y, 5 x 5 | 50 | 98 | 1.96 |
+| setup/hold, 72 points (3 x 3 x 8 tables) | 730 (10.1 a point, 72 of them references) | 522 | 0.71 |
+| input capacitance | 12 | 22 | 1.79 |
+| leakage, 8 states | 8 | **218** | **27.3** |
+
+flintmux_tinv_16, typ: 89 transients, 41 s (edge pairs 75 x 0.38 s, disable 10 x 0.82 s,
+input capacitance 4 x 1.1 s). A combinational cell is 100-200 transients a corner.
+
+## What was cut (nothing skipped, nothing cached: every view is still regenerated)
+
+1. **Leakage transient** (sequential cells): the static inputs are PULSE sources with equal
+   levels whose edges (every 10 ns) still set breakpoints, so the 10 us settle took 24 600
+   steps of 0.4 ns. The leakage transient now puts them past its end and integrates with
+   Gear (trapezoidal integration rings on capacitor currents once steps grow: the supply
+   current read was then off by orders of magnitude). 27 s -> 0.25-0.9 s a state; every
+   state within 0.02 % of the old value (flintmux_sermux_1 typ, all 8).
+2. **Setup/hold search** reads each trial's clock-to-output delay, not only pass/fail: near
+   the limit ln(d/d_ref - 1) is close to linear in the offset (slope -0.018 .. -0.025 /ps on
+   sermux_1 typ), so the offset where the pushout reaches 10 % is predicted from the two
+   captured trials nearest to it, and the bracket is closed by trials 1 ps either side
+   (bisection only as a fallback). The far-offset reference delay is measured once per
+   clock slew (it does not depend on the data slew) at the offset of the slowest data edge.
+   sermux_1 typ: 730 -> 461 transients for the 72 points (24 references + 437 trials).
+3. **Parallel fingers merged**: identical MOSFETs on the same four nets (the fingers of one
+   wide device, each extracted separately) become one instance with m=N, which the kit
+   models pass to PSP's `mult` (an exact parallel combination). flintmux_tinv_16: 62 ->
+   10 devices.
+4. **Longest jobs first** (clocked cells before combinational ones), so two workers finish
+   together instead of one serialiser trailing alone.
+5. Not kept: removing the static-input breakpoints from the timing transients made them
+   cheaper but moved energy-table entries by up to 0.027 pJ (they depend on the step
+   pattern); reverted.
+
+## Accuracy: regenerated against the committed tables (before they were replaced)
+
+`python -m flintmux.char.compare --new /tmp/new --ref <e2ba7e3 cells/ and lib/> --common`
+on all 14 cells x 3 corners (the regeneration also added the 0.3 pF x drive load column and
+the new attributes; `--common` judges every place both sets have). Tolerances are in the
+tool's docstring.
+
+| quantity | values | max difference | failing |
+|---|---|---|---|
+| delays, transitions | 15 600 | 0.36 % (2 ps) | 0 |
+| leakage | 306 | 0.09 % | 0 |
+| setup/hold | 432 | 10.9 ps (2.2 %) | 3 (first point of a table, 6.2-6.5 ps, 3.1-3.3 %) |
+| pin capacitances | 756 | | 3 (sermux_1 D0 typ) |
+| internal energy | 6 744 | | 3 |
+
+The failing ones, explained:
+- setup at the first point of a table ((0,0) of setup_rising D0, three corner/cell pairs):
+  the old reference for that point was taken only 662 ps from the clock edge, not yet
+  settled (120.0 ps against 118.9 ps further out); the limit sits where the pushout
+  changes ~2 %/ps, so 1 % of reference moves it ~5 ps. Now every point of a clock slew
+  uses the reference of the slowest data edge (2.7 ns out).
+- sermux_1 D0 rise capacitance (typ): the other inputs' states put one latch in hold and
+  the input charge depends on which state the DC operating point lands in; that changed
+  with the order of the runs before it. Not an accuracy change of the method.
+- three energy entries of tinv_16 / tbuf_16 (fast slew, large load): the old and the new
+  values are both outliers (e.g. tinv_16 slow rise_power row 0: 0.085 0.087 0.088
+  **0.135** 0.090 old, 0.085 0.087 0.088 **0.055** 0.091 **-0.039** new). Cause found: the
+  static-current correction sampled the supply and load currents at single time points, and
+  trapezoidal ringing made those samples 15-28 uA off, times windows of 5-13 ns. Fixed after
+  this comparison (mean current over the last 5 % of the window): the same row now reads
+  0.065 0.067 0.068 0.067 0.070 0.070. The committed Liberty is regenerated with the fix.
+
+## Cost now (full regeneration, 14 cells x 3 corners, `taskset -c 6,7`, 2 workers)
+
+1734 s wall, 3438 s of worker time; transients per cell and corner: tinv/tbuf 106,
+mux2ti/mux2tg 192-198, sermux 544-577. Per cell (3 corners, worker seconds, shared cores):
+tinv/tbuf 51-109, muxes 92-164, sermux_1 1069, sermux_2 1222. The two serialisers are two
+thirds of the characterization.
+
+Cost model for the library: ~100 s of worker time per combinational cell and ~1150 s per
+clocked cell (3 corners), i.e. ~50 s and ~575 s of wall time on 2 cores.
