@@ -181,9 +181,23 @@ def markdown(res: list[dict], seconds: float) -> str:
         if sel:
             lo, hi = min(r["err"] for r in sel), max(r["err"] for r in sel)
             L.append(f"- {'ours' if kind == 'ours' else 'kit'}: error {lo * 100:+.1f} % .. {hi * 100:+.1f} %")
-    x16 = [r for r in res if r["cell"].endswith("_16")]
+    x16 = [r for r in res if r["kind"] == "ours" and r["cell"].endswith("_16")]
     if x16:
         L.append(f"- x16 cells: worst |error| {max(abs(r['err']) for r in x16) * 100:.1f} % (goal <= 5 %)")
+        sh = [r["ramp"] / r["sim"] - 1 for r in x16]
+        tb = [r["lib"] / r["ramp"] - 1 for r in x16]
+        L.append(f"- x16 cells, split: waveform shape {min(sh) * 100:+.1f} .. {max(sh) * 100:+.1f} %, "
+                 f"table interpolation {min(tb) * 100:+.1f} .. {max(tb) * 100:+.1f} %")
+    L += ["",
+          "Reading: an ideal ramp with the same 20-80 % slew is faster than the inverter's real",
+          "waveform (slower tails, and the x16 input's own Miller charge bends it); the Liberty then",
+          "adds the bilinear interpolation between slew points 0.0186 / 0.0966 / 0.3294 ns. A",
+          "kit-inverter-shaped ramp taken from an inverter driving a plain capacitor recovers only",
+          "about a third of the shape part (tinv_16 behind inv_4, 64 ps: linear ramp 196.1 ps,",
+          "inverter-shaped 198.1 ps, the real driven pin 202.5 ps, its waveform replayed as an ideal",
+          "source 202.5 ps): the rest is the cell's own feedback on its driver, which only an active",
+          "pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to",
+          "the index slews). The kit's own x8/x16 cells show the same pattern on this bench."]
     L += ["", f"Bench wall time: {seconds:.0f} s.", ""]
     return "\n".join(L)
 

@@ -345,8 +345,8 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0003122, 0.00001308, 0.0003966, 0.0005425, 0.0005081, 0.0006657", \
-            "0.00001018, 0.0001628, 0.0004443, 0.0007857, 0.0007458, 0.0007786", \
+            "-0.0002078, 0.00003437, 0.0003589, 0.0005367, 0.0005078, 0.0006653", \
+            "0.00001605, 0.000156, 0.000439, 0.0007856, 0.0007455, 0.0007782", \
             "0.002673, 0.002639, 0.002751, 0.002963, 0.002894, 0.00296", \
             "0.01509, 0.01465, 0.01432, 0.01429, 0.01444, 0.01453", \
             "0.03204, 0.03124, 0.03044, 0.03007, 0.03, 0.03003" \
@@ -356,11 +356,11 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01822, 0.01846, 0.01876, 0.01872, 0.01907, 0.01929", \
-            "0.0184, 0.01861, 0.01897, 0.0192, 0.01891, 0.01896", \
-            "0.02098, 0.02099, 0.02118, 0.02142, 0.02136, 0.02133", \
-            "0.03344, 0.03298, 0.03275, 0.03282, 0.03298, 0.03306", \
-            "0.05052, 0.0497, 0.04893, 0.0487, 0.04874, 0.04881" \
+            "0.01817, 0.01846, 0.01878, 0.01888, 0.01904, 0.0186", \
+            "0.01841, 0.01861, 0.01894, 0.0192, 0.0189, 0.01881", \
+            "0.02098, 0.02099, 0.02119, 0.02143, 0.02134, 0.0213", \
+            "0.03344, 0.033, 0.03275, 0.03282, 0.03298, 0.03305", \
+            "0.05052, 0.0497, 0.04894, 0.0487, 0.04874, 0.04881" \
           );
         }
       }
@@ -370,9 +370,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003007, 0.003186, 0.003548, 0.003696, 0.003759, 0.003837", \
-            "0.003247, 0.003394, 0.00368, 0.003988, 0.003957, 0.003988", \
-            "0.00594, 0.005907, 0.006022, 0.006238, 0.006174, 0.006241", \
+            "0.002944, 0.003189, 0.003522, 0.003696, 0.003759, 0.003837", \
+            "0.003252, 0.003397, 0.00368, 0.003988, 0.003957, 0.003987", \
+            "0.00594, 0.005908, 0.006022, 0.006238, 0.006174, 0.006241", \
             "0.01838, 0.01793, 0.01761, 0.01757, 0.01773, 0.01781", \
             "0.03532, 0.03453, 0.03373, 0.03336, 0.03329, 0.03332" \
           );
@@ -381,11 +381,11 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01463, 0.01508, 0.01535, 0.01546, 0.01563, 0.01206", \
-            "0.01506, 0.01526, 0.01556, 0.01588, 0.01563, 0.01563", \
-            "0.01766, 0.01767, 0.01786, 0.0181, 0.01804, 0.01801", \
-            "0.03014, 0.02969, 0.02945, 0.02952, 0.02968, 0.02976", \
-            "0.04722, 0.04641, 0.04564, 0.04541, 0.04546, 0.04552" \
+            "0.01479, 0.01509, 0.01541, 0.01547, 0.01561, 0.01524", \
+            "0.01506, 0.01526, 0.01559, 0.01589, 0.01562, 0.01548", \
+            "0.01766, 0.01766, 0.01786, 0.0181, 0.01803, 0.01797", \
+            "0.03014, 0.0297, 0.02945, 0.02952, 0.02968, 0.02975", \
+            "0.04723, 0.04641, 0.04564, 0.04541, 0.04546, 0.04552" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002517, 0.002915, 0.003164, 0.003326, 0.003572, 0.003097", \
-            "0.002463, 0.0027, 0.002515, 0.002737, 0.003433, 0.003459", \
+            "0.002605, 0.002845, 0.003166, 0.003327, 0.003572, 0.003097", \
+            "0.002461, 0.002705, 0.003019, 0.002737, 0.003433, 0.003459", \
             "0.003928, 0.00416, 0.004499, 0.004557, 0.003758, 0.004902", \
             "0.01249, 0.01268, 0.013, 0.01327, 0.01245, 0.01245", \
-            "0.02503, 0.02519, 0.02549, 0.02565, 0.0252, 0.02525" \
+            "0.02503, 0.02519, 0.02549, 0.02565, 0.02522, 0.02525" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02772, 0.02809, 0.02842, 0.02854, 0.02927, 0.02729", \
-            "0.0279, 0.02809, 0.02855, 0.02817, 0.02879, 0.02682", \
-            "0.0295, 0.02978, 0.03011, 0.03024, 0.02864, 0.0286", \
-            "0.03822, 0.03848, 0.03882, 0.03908, 0.04047, 0.04045", \
-            "0.05085, 0.05107, 0.05141, 0.05175, 0.05263, 0.05271" \
+            "0.02782, 0.02812, 0.02843, 0.02845, 0.02867, 0.02736", \
+            "0.02786, 0.02815, 0.02845, 0.02818, 0.02842, 0.02828", \
+            "0.0295, 0.02978, 0.03011, 0.03024, 0.02869, 0.02858", \
+            "0.03824, 0.03848, 0.03882, 0.03908, 0.04042, 0.04044", \
+            "0.05086, 0.05107, 0.05141, 0.05175, 0.05268, 0.05269" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01363, 0.014, 0.01438, 0.01405, 0.01452, 0.02239", \
-            "0.01366, 0.01387, 0.01418, 0.0144, 0.01398, 0.01359", \
-            "0.01551, 0.01566, 0.01597, 0.01605, 0.01633, 0.01635", \
-            "0.0254, 0.02546, 0.02567, 0.0259, 0.02609, 0.02614", \
-            "0.03949, 0.03948, 0.03963, 0.0399, 0.04008, 0.04032" \
+            "0.0138, 0.01407, 0.01439, 0.01445, 0.01455, 0.01434", \
+            "0.01366, 0.01389, 0.0142, 0.01441, 0.01441, 0.01446", \
+            "0.01551, 0.01567, 0.01598, 0.01605, 0.01633, 0.01635", \
+            "0.0254, 0.02546, 0.02568, 0.02591, 0.02607, 0.02614", \
+            "0.03949, 0.03948, 0.03963, 0.03989, 0.04006, 0.04032" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01264, 0.01287, 0.0132, 0.01331, 0.01332, 0.01351", \
-            "0.01227, 0.01254, 0.01288, 0.01313, 0.01248, 0.0125", \
-            "0.01397, 0.01419, 0.01453, 0.01484, 0.01507, 0.0151", \
+            "0.01256, 0.01288, 0.01318, 0.01331, 0.01332, 0.01351", \
+            "0.01226, 0.01254, 0.01288, 0.01313, 0.01248, 0.0125", \
+            "0.01397, 0.01418, 0.01453, 0.01484, 0.01507, 0.0151", \
             "0.02376, 0.02385, 0.02414, 0.02442, 0.02481, 0.02486", \
-            "0.03782, 0.03783, 0.03805, 0.03832, 0.03871, 0.03876" \
+            "0.03781, 0.03783, 0.03805, 0.03832, 0.0387, 0.03876" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008072, 0.008459, 0.008772, 0.008686, 0.009045, 0.01274", \
-            "0.008059, 0.008286, 0.008347, 0.008568, 0.008706, 0.008526", \
-            "0.009718, 0.009912, 0.01023, 0.0103, 0.01005, 0.01063", \
-            "0.01895, 0.01907, 0.01933, 0.01959, 0.01927, 0.0193", \
-            "0.03226, 0.03233, 0.03256, 0.03278, 0.03264, 0.03278" \
+            "0.008204, 0.008457, 0.00878, 0.008888, 0.009062, 0.008718", \
+            "0.008061, 0.008298, 0.00861, 0.008574, 0.008921, 0.008959", \
+            "0.009718, 0.009914, 0.01024, 0.0103, 0.01004, 0.01063", \
+            "0.01895, 0.01907, 0.01934, 0.01959, 0.01926, 0.01929", \
+            "0.03226, 0.03233, 0.03256, 0.03277, 0.03264, 0.03278" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02018, 0.02048, 0.02081, 0.02092, 0.0213, 0.0204", \
-            "0.02008, 0.02032, 0.02071, 0.02065, 0.02063, 0.01966", \
-            "0.02174, 0.02198, 0.02232, 0.02254, 0.02185, 0.02185", \
-            "0.03099, 0.03117, 0.03148, 0.03175, 0.03264, 0.03265", \
-            "0.04433, 0.04445, 0.04473, 0.04503, 0.04567, 0.04574" \
+            "0.02019, 0.0205, 0.02081, 0.02088, 0.021, 0.02043", \
+            "0.02006, 0.02034, 0.02067, 0.02066, 0.02045, 0.02039", \
+            "0.02174, 0.02198, 0.02232, 0.02254, 0.02188, 0.02184", \
+            "0.031, 0.03117, 0.03148, 0.03175, 0.03261, 0.03265", \
+            "0.04434, 0.04445, 0.04473, 0.04504, 0.04569, 0.04572" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00006058, 0.0002169, 0.0004163, 0.0004967, 0.0008593, 0.0008595", \
-            "-0.0001517, -0.000002723, 0.0001651, 0.0001247, 0.0001415, 0.000145", \
-            "-0.0000606, 0.00003663, 0.0002126, 0.000309, 0.0003745, 0.0003984", \
+            "0.00005912, 0.0002169, 0.0004092, 0.0004965, 0.0008591, 0.0008593", \
+            "-0.00015, -0.000005612, 0.0001651, 0.0001246, 0.0001413, 0.0001448", \
+            "-0.00006059, 0.00003664, 0.0002126, 0.0003089, 0.0003744, 0.0003983", \
             "0.001414, 0.001424, 0.00151, 0.001635, 0.001738, 0.001796", \
-            "0.003722, 0.00366, 0.003671, 0.003763, 0.003865, 0.003937" \
+            "0.003723, 0.00366, 0.003671, 0.003762, 0.003866, 0.003937" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0119, 0.01208, 0.01228, 0.01225, 0.01243, 0.01231", \
-            "0.01176, 0.01194, 0.01208, 0.01187, 0.0121, 0.01188", \
-            "0.01178, 0.01192, 0.01212, 0.01222, 0.01227, 0.01225", \
-            "0.01311, 0.01314, 0.01326, 0.01342, 0.01352, 0.01355", \
-            "0.01533, 0.01527, 0.01529, 0.01542, 0.01553, 0.0156" \
+            "0.0119, 0.01208, 0.01226, 0.01229, 0.01228, 0.01229", \
+            "0.01176, 0.01193, 0.01208, 0.01191, 0.01191, 0.01185", \
+            "0.0118, 0.01192, 0.01212, 0.01222, 0.01225, 0.01222", \
+            "0.01312, 0.01314, 0.01326, 0.01342, 0.01352, 0.01353", \
+            "0.01533, 0.01526, 0.01529, 0.01542, 0.01553, 0.0156" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.001954, 0.002115, 0.002317, 0.002397, 0.002742, 0.002743", \
-            "0.001807, 0.001958, 0.002138, 0.002103, 0.002114, 0.002113", \
+            "0.001957, 0.002115, 0.002317, 0.002397, 0.002742, 0.002743", \
+            "0.001807, 0.001956, 0.002138, 0.002103, 0.002114, 0.002113", \
             "0.001923, 0.002022, 0.002201, 0.002295, 0.00236, 0.002381", \
             "0.003417, 0.003428, 0.003515, 0.003642, 0.003746, 0.003801", \
-            "0.005732, 0.00567, 0.005681, 0.005774, 0.005876, 0.005948" \
+            "0.005732, 0.00567, 0.005681, 0.005773, 0.005877, 0.005948" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00985, 0.01003, 0.01014, 0.01031, 0.009675, 0.01022", \
-            "0.009694, 0.009872, 0.01, 0.009846, 0.01003, 0.009789", \
-            "0.009741, 0.009873, 0.01007, 0.01018, 0.01021, 0.01019", \
+            "0.009842, 0.01003, 0.0102, 0.01028, 0.01018, 0.01019", \
+            "0.009695, 0.009869, 0.01001, 0.009866, 0.009825, 0.009764", \
+            "0.009746, 0.009873, 0.01007, 0.01018, 0.0102, 0.01017", \
             "0.01108, 0.0111, 0.01122, 0.01138, 0.01148, 0.0115", \
-            "0.01329, 0.01323, 0.01326, 0.01339, 0.0135, 0.01357" \
+            "0.0133, 0.01323, 0.01326, 0.01339, 0.0135, 0.01356" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002165, 0.002343, 0.002527, 0.0026, 0.00242, 0.002419", \
-            "0.001896, 0.002048, 0.00223, 0.002606, 0.00263, 0.002635", \
-            "0.00184, 0.001991, 0.002146, 0.002229, 0.002244, 0.002247", \
+            "0.002191, 0.002343, 0.002527, 0.0026, 0.00242, 0.002419", \
+            "0.001895, 0.002049, 0.002229, 0.002606, 0.002629, 0.002634", \
+            "0.00184, 0.001991, 0.002146, 0.002229, 0.002244, 0.002246", \
             "0.002634, 0.002775, 0.00296, 0.003152, 0.003182, 0.003188", \
-            "0.004103, 0.004232, 0.004421, 0.004685, 0.004715, 0.004726" \
+            "0.004103, 0.004232, 0.004422, 0.004687, 0.004718, 0.004726" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01804, 0.01819, 0.01836, 0.01841, 0.01951, 0.01817", \
-            "0.01774, 0.01791, 0.01807, 0.01872, 0.01792, 0.01809", \
-            "0.01774, 0.01791, 0.01811, 0.01796, 0.018, 0.01803", \
-            "0.01849, 0.01865, 0.01884, 0.01896, 0.01886, 0.01884", \
-            "0.01989, 0.02005, 0.02024, 0.0204, 0.02034, 0.02037" \
+            "0.01798, 0.01819, 0.01836, 0.01843, 0.01805, 0.01814", \
+            "0.01774, 0.01792, 0.01807, 0.01811, 0.01813, 0.01806", \
+            "0.01774, 0.01791, 0.01807, 0.01806, 0.01805, 0.01801", \
+            "0.01849, 0.01866, 0.01884, 0.01895, 0.01886, 0.01884", \
+            "0.01989, 0.02005, 0.02024, 0.02039, 0.02035, 0.0204" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009345, 0.009464, 0.009463, 0.009698, 0.01215, 0.00973", \
-            "0.008923, 0.009077, 0.009258, 0.01118, 0.005514, 0.009317", \
-            "0.008798, 0.008937, 0.009114, 0.009268, 0.009268, 0.009285", \
-            "0.009647, 0.009736, 0.009928, 0.01007, 0.01013, 0.01012", \
-            "0.01127, 0.01136, 0.01152, 0.0117, 0.01176, 0.0117" \
+            "0.0093, 0.009464, 0.009632, 0.009727, 0.00982, 0.00973", \
+            "0.008925, 0.009085, 0.009263, 0.009244, 0.009283, 0.009317", \
+            "0.008797, 0.008937, 0.009113, 0.009263, 0.00928, 0.009285", \
+            "0.009648, 0.009748, 0.009924, 0.01007, 0.01013, 0.01012", \
+            "0.01129, 0.01136, 0.01152, 0.01169, 0.01176, 0.01174" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00861, 0.008828, 0.008984, 0.009039, 0.009176, 0.009184", \
-            "0.008213, 0.008399, 0.008538, 0.008443, 0.008448, 0.008451", \
+            "0.008631, 0.008828, 0.008984, 0.009039, 0.009176, 0.009184", \
+            "0.008212, 0.008401, 0.008538, 0.008443, 0.008448, 0.008451", \
             "0.008064, 0.008232, 0.008425, 0.008583, 0.008612, 0.008622", \
             "0.008932, 0.009057, 0.009262, 0.009355, 0.0094, 0.009416", \
-            "0.0106, 0.0107, 0.01089, 0.01105, 0.01111, 0.01113" \
+            "0.0106, 0.0107, 0.01089, 0.01104, 0.01111, 0.01113" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005755, 0.005904, 0.005995, 0.006149, 0.007284, 0.006074", \
-            "0.005409, 0.005563, 0.005744, 0.006892, 0.004072, 0.005976", \
-            "0.005319, 0.005464, 0.00563, 0.005749, 0.005756, 0.005766", \
-            "0.006141, 0.006255, 0.006444, 0.00661, 0.006655, 0.006655", \
-            "0.007687, 0.007797, 0.00797, 0.008191, 0.00824, 0.008215" \
+            "0.005745, 0.005904, 0.00608, 0.006163, 0.00612, 0.006074", \
+            "0.00541, 0.005567, 0.005746, 0.005925, 0.005956, 0.005976", \
+            "0.005319, 0.005464, 0.005629, 0.005746, 0.005762, 0.005766", \
+            "0.006141, 0.006261, 0.006442, 0.006613, 0.006656, 0.006655", \
+            "0.007695, 0.007797, 0.007972, 0.008189, 0.008241, 0.008232" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01333, 0.01351, 0.01367, 0.01373, 0.01434, 0.01368", \
-            "0.01298, 0.01316, 0.0133, 0.01358, 0.01318, 0.01327", \
-            "0.0129, 0.01307, 0.01327, 0.01327, 0.01331, 0.01333", \
-            "0.01371, 0.01386, 0.01405, 0.01416, 0.01413, 0.01413", \
-            "0.01525, 0.01537, 0.01556, 0.01572, 0.01572, 0.01575" \
+            "0.01331, 0.01351, 0.01367, 0.01374, 0.01361, 0.01366", \
+            "0.01298, 0.01316, 0.0133, 0.01327, 0.01329, 0.01326", \
+            "0.0129, 0.01307, 0.01325, 0.01332, 0.01333, 0.01332", \
+            "0.01371, 0.01386, 0.01405, 0.01415, 0.01413, 0.01413", \
+            "0.01525, 0.01537, 0.01557, 0.01572, 0.01573, 0.01577" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.00004695, 0.0001452, 0.0003818, 0.0005383, 0.0006169, 0.0006583", \
-            "-0.0002492, -0.00007274, 0.0001921, 0.0001571, 0.0004237, 0.0004351", \
-            "0.000376, 0.0004501, 0.0006331, 0.0008558, 0.001134, 0.001182", \
-            "0.004382, 0.004297, 0.004315, 0.004444, 0.004603, 0.004692", \
-            "0.01012, 0.009866, 0.009713, 0.009746, 0.009857, 0.009952" \
+            "-0.0000578, 0.0001453, 0.0004031, 0.0005381, 0.0006167, 0.000658", \
+            "-0.0002474, -0.00008417, 0.0001488, 0.0001568, 0.0004235, 0.0004348", \
+            "0.000376, 0.0004501, 0.0006331, 0.0008557, 0.001134, 0.001181", \
+            "0.004382, 0.004297, 0.004315, 0.004444, 0.004602, 0.004692", \
+            "0.01012, 0.009866, 0.009713, 0.009746, 0.009858, 0.009952" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01478, 0.01504, 0.01528, 0.01533, 0.01428, 0.01469", \
-            "0.01465, 0.01486, 0.01503, 0.01497, 0.01472, 0.01488", \
-            "0.01519, 0.0153, 0.01554, 0.01574, 0.01597, 0.01595", \
-            "0.01902, 0.01897, 0.01903, 0.01922, 0.01936, 0.01941", \
-            "0.02474, 0.02449, 0.02437, 0.02447, 0.02462, 0.02467" \
+            "0.0148, 0.01504, 0.01527, 0.01532, 0.01531, 0.01465", \
+            "0.01465, 0.01486, 0.01508, 0.01496, 0.01492, 0.01483", \
+            "0.01519, 0.0153, 0.01554, 0.01574, 0.01596, 0.01591", \
+            "0.01904, 0.01897, 0.01904, 0.01922, 0.01936, 0.0194", \
+            "0.02474, 0.02449, 0.02438, 0.02447, 0.02462, 0.02471" \
           );
         }
       }
@@ -370,10 +370,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00241, 0.002622, 0.002881, 0.003025, 0.00325, 0.003137", \
-            "0.002295, 0.00246, 0.002747, 0.002675, 0.002905, 0.002917", \
+            "0.002418, 0.002622, 0.002888, 0.003025, 0.003249, 0.003137", \
+            "0.002296, 0.002466, 0.002704, 0.002675, 0.002905, 0.002916", \
             "0.002948, 0.003025, 0.00321, 0.003426, 0.003712, 0.003756", \
-            "0.006972, 0.006888, 0.006906, 0.007037, 0.007192, 0.007283", \
+            "0.006972, 0.006888, 0.006906, 0.007037, 0.007192, 0.007282", \
             "0.01272, 0.01246, 0.01231, 0.01234, 0.01245, 0.01255" \
           );
         }
@@ -381,10 +381,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01216, 0.01217, 0.0126, 0.01268, 0.01286, 0.01195", \
-            "0.01199, 0.01219, 0.01243, 0.01235, 0.01215, 0.01223", \
-            "0.01255, 0.01266, 0.0129, 0.01309, 0.01334, 0.01331", \
-            "0.01641, 0.01634, 0.01642, 0.0166, 0.01674, 0.01679", \
+            "0.01213, 0.01238, 0.01261, 0.01267, 0.01254, 0.01191", \
+            "0.01199, 0.0122, 0.01243, 0.01235, 0.01228, 0.0122", \
+            "0.01255, 0.01266, 0.0129, 0.01309, 0.01332, 0.01327", \
+            "0.01642, 0.01635, 0.01642, 0.0166, 0.01674, 0.01678", \
             "0.02213, 0.02188, 0.02176, 0.02186, 0.02201, 0.0221" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0024, 0.002615, 0.002844, 0.002975, 0.002856, 0.004054", \
-            "0.002088, 0.002291, 0.002575, 0.002971, 0.002777, 0.002779", \
-            "0.002305, 0.0025, 0.002757, 0.002786, 0.003325, 0.003342", \
-            "0.004734, 0.004907, 0.005158, 0.005256, 0.004795, 0.004797", \
-            "0.008682, 0.00884, 0.009094, 0.009303, 0.009463, 0.00946" \
+            "0.002418, 0.002615, 0.00287, 0.002975, 0.002856, 0.004054", \
+            "0.002083, 0.002285, 0.002566, 0.00297, 0.002777, 0.002778", \
+            "0.002306, 0.002501, 0.002757, 0.002786, 0.003325, 0.003341", \
+            "0.004734, 0.004907, 0.005158, 0.005257, 0.004796, 0.004797", \
+            "0.008682, 0.008838, 0.009094, 0.009306, 0.009446, 0.009456" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02258, 0.02276, 0.02301, 0.02303, 0.02238, 0.0235", \
-            "0.02228, 0.02252, 0.02255, 0.02288, 0.02238, 0.02213", \
-            "0.02259, 0.02279, 0.02305, 0.02313, 0.0237, 0.02365", \
-            "0.02503, 0.02527, 0.02553, 0.02562, 0.02586, 0.02591", \
-            "0.02901, 0.02919, 0.02947, 0.02951, 0.02947, 0.02932" \
+            "0.02253, 0.02276, 0.02299, 0.02303, 0.02288, 0.02347", \
+            "0.02228, 0.02252, 0.02274, 0.02288, 0.02215, 0.02209", \
+            "0.02259, 0.02282, 0.02306, 0.02312, 0.02367, 0.02361", \
+            "0.02506, 0.02527, 0.02553, 0.02562, 0.02589, 0.0259", \
+            "0.02901, 0.0292, 0.02947, 0.0295, 0.02944, 0.02932" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01146, 0.01161, 0.01195, 0.01195, 0.01095, 0.01135", \
-            "0.01098, 0.01118, 0.01198, 0.01123, 0.01488, 0.01154", \
-            "0.01123, 0.01139, 0.01164, 0.01173, 0.01193, 0.01193", \
-            "0.01407, 0.01415, 0.01439, 0.01454, 0.01476, 0.01479", \
-            "0.01855, 0.01862, 0.0188, 0.01897, 0.01908, 0.01906" \
+            "0.0114, 0.01161, 0.01187, 0.01195, 0.01212, 0.01135", \
+            "0.01098, 0.01118, 0.01143, 0.01123, 0.01149, 0.01154", \
+            "0.01123, 0.01139, 0.01164, 0.01176, 0.01194, 0.01193", \
+            "0.01406, 0.01416, 0.01438, 0.01454, 0.01476, 0.01479", \
+            "0.01856, 0.01862, 0.0188, 0.01897, 0.01908, 0.01907" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01048, 0.01075, 0.01094, 0.01102, 0.011, 0.01068", \
-            "0.009963, 0.01019, 0.01038, 0.01027, 0.01041, 0.01042", \
+            "0.01049, 0.01075, 0.01097, 0.01102, 0.011, 0.01068", \
+            "0.009969, 0.01021, 0.01045, 0.01027, 0.01041, 0.01042", \
             "0.01016, 0.01036, 0.01063, 0.01074, 0.01077, 0.01078", \
             "0.01294, 0.01308, 0.01334, 0.01356, 0.01375, 0.01378", \
-            "0.01741, 0.01749, 0.01773, 0.01793, 0.01799, 0.01803" \
+            "0.01741, 0.0175, 0.01773, 0.01793, 0.01799, 0.01803" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006931, 0.007112, 0.007398, 0.007462, 0.006905, 0.007703", \
-            "0.006534, 0.006733, 0.007276, 0.007102, 0.008829, 0.00716", \
-            "0.006766, 0.006944, 0.007199, 0.00726, 0.007627, 0.007637", \
-            "0.009399, 0.009527, 0.009773, 0.009896, 0.009779, 0.009792", \
-            "0.01362, 0.01373, 0.01395, 0.01414, 0.01427, 0.01426" \
+            "0.00691, 0.007112, 0.007371, 0.007462, 0.007488, 0.007703", \
+            "0.006532, 0.006733, 0.006997, 0.007102, 0.007133, 0.00716", \
+            "0.006767, 0.006946, 0.007199, 0.007272, 0.007632, 0.007637", \
+            "0.009399, 0.009536, 0.00977, 0.009897, 0.009776, 0.009792", \
+            "0.01362, 0.01373, 0.01395, 0.01414, 0.01426, 0.01427" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01653, 0.01676, 0.01698, 0.01703, 0.01669, 0.01709", \
-            "0.01612, 0.01635, 0.01646, 0.01657, 0.0164, 0.01627", \
-            "0.01637, 0.01658, 0.01684, 0.01693, 0.01723, 0.01721", \
-            "0.01898, 0.01917, 0.01944, 0.01959, 0.01981, 0.01985", \
-            "0.02321, 0.02334, 0.0236, 0.02372, 0.02373, 0.02367" \
+            "0.01651, 0.01676, 0.01698, 0.01702, 0.01694, 0.01707", \
+            "0.01613, 0.01636, 0.0166, 0.01657, 0.01628, 0.01625", \
+            "0.01637, 0.01659, 0.01684, 0.01693, 0.01722, 0.0172", \
+            "0.019, 0.01917, 0.01943, 0.01959, 0.01982, 0.01984", \
+            "0.02321, 0.02335, 0.0236, 0.02372, 0.02372, 0.02367" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01808, 0.01808, 0.01865, 0.01919, 0.01955, 0.01955", \
-            "0.01798, 0.01793, 0.01821, 0.01889, 0.01894, 0.01906", \
+            "0.01809, 0.01808, 0.01866, 0.01919, 0.01955, 0.01955", \
+            "0.01797, 0.01791, 0.01833, 0.01889, 0.01894, 0.01906", \
             "0.0198, 0.01931, 0.01921, 0.01959, 0.02021, 0.02042", \
             "0.03087, 0.0291, 0.0276, 0.02704, 0.02711, 0.02726", \
-            "0.04691, 0.04414, 0.04108, 0.03951, 0.03894, 0.03885" \
+            "0.04691, 0.04414, 0.04108, 0.03951, 0.03894, 0.03886" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02731, 0.02714, 0.02765, 0.0282, 0.02788, 0.02822", \
-            "0.02732, 0.02697, 0.02734, 0.02795, 0.02818, 0.02745", \
-            "0.02949, 0.02863, 0.02841, 0.02883, 0.02925, 0.02934", \
-            "0.04113, 0.039, 0.03711, 0.03659, 0.03673, 0.03687", \
-            "0.05734, 0.05435, 0.05069, 0.04913, 0.04871, 0.04869" \
+            "0.02722, 0.02714, 0.02765, 0.02819, 0.02819, 0.02794", \
+            "0.02731, 0.02697, 0.02736, 0.02795, 0.02794, 0.02782", \
+            "0.0295, 0.02863, 0.02841, 0.02883, 0.02925, 0.02923", \
+            "0.04113, 0.039, 0.0371, 0.03659, 0.03672, 0.03685", \
+            "0.05734, 0.05435, 0.0507, 0.04913, 0.04871, 0.04869" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01363, 0.01367, 0.01428, 0.01483, 0.01519, 0.01523", \
-            "0.01348, 0.01345, 0.01386, 0.01447, 0.01464, 0.01475", \
+            "0.01349, 0.01345, 0.0139, 0.01447, 0.01463, 0.01475", \
             "0.01532, 0.01483, 0.01474, 0.01512, 0.01573, 0.01594", \
             "0.02639, 0.02462, 0.02311, 0.02255, 0.02262, 0.02278", \
-            "0.04242, 0.03965, 0.03658, 0.03499, 0.03445, 0.03437" \
+            "0.04242, 0.03965, 0.03658, 0.03502, 0.03445, 0.03437" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03174, 0.03163, 0.03215, 0.03264, 0.03361, 0.03312", \
-            "0.03179, 0.03144, 0.0318, 0.0324, 0.03186, 0.03181", \
-            "0.0339, 0.03303, 0.03282, 0.03323, 0.03366, 0.03376", \
-            "0.04551, 0.04339, 0.04147, 0.041, 0.04114, 0.04129", \
-            "0.06174, 0.05875, 0.0551, 0.0535, 0.05312, 0.05311" \
+            "0.03164, 0.03163, 0.03213, 0.03264, 0.03273, 0.03234", \
+            "0.03176, 0.03142, 0.0318, 0.0324, 0.0323, 0.03221", \
+            "0.03391, 0.03304, 0.03282, 0.03324, 0.03366, 0.03365", \
+            "0.04551, 0.0434, 0.04151, 0.041, 0.04113, 0.04127", \
+            "0.06174, 0.05875, 0.0551, 0.05354, 0.05312, 0.0531" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01179, 0.01204, 0.01285, 0.01333, 0.01355, 0.01373", \
-            "0.0109, 0.01094, 0.01155, 0.01214, 0.01224, 0.01234", \
+            "0.01182, 0.01204, 0.01285, 0.01333, 0.01355, 0.01373", \
+            "0.01091, 0.01094, 0.01151, 0.01214, 0.01224, 0.01233", \
             "0.01421, 0.01353, 0.01344, 0.01386, 0.01432, 0.01453", \
             "0.03353, 0.03128, 0.02942, 0.02894, 0.029, 0.02917", \
-            "0.06097, 0.05775, 0.05393, 0.0524, 0.05194, 0.0519" \
+            "0.06097, 0.05775, 0.05393, 0.0524, 0.05194, 0.05191" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03566, 0.03559, 0.03627, 0.03687, 0.03691, 0.03515", \
-            "0.03496, 0.03473, 0.03527, 0.03593, 0.03597, 0.0354", \
-            "0.03898, 0.03787, 0.03762, 0.03815, 0.03846, 0.03847", \
-            "0.05908, 0.05651, 0.05407, 0.05359, 0.05375, 0.0539", \
-            "0.08672, 0.08341, 0.07877, 0.07709, 0.07674, 0.07675" \
+            "0.03555, 0.03559, 0.03629, 0.03686, 0.03684, 0.03599", \
+            "0.03492, 0.03471, 0.03527, 0.03592, 0.03573, 0.03556", \
+            "0.03897, 0.0379, 0.03765, 0.03809, 0.03843, 0.03842", \
+            "0.05908, 0.05652, 0.05408, 0.05359, 0.05375, 0.05388", \
+            "0.08673, 0.08341, 0.07877, 0.07709, 0.07674, 0.07675" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03865, 0.0387, 0.03907, 0.03939, 0.04138, 0.03814", \
-            "0.0392, 0.03914, 0.03955, 0.03999, 0.03915, 0.03901", \
-            "0.04219, 0.04206, 0.04235, 0.04282, 0.04344, 0.04358", \
-            "0.05616, 0.05577, 0.05576, 0.05615, 0.05654, 0.05678", \
-            "0.07703, 0.07628, 0.07585, 0.07604, 0.07647, 0.07696" \
+            "0.03851, 0.0387, 0.039, 0.03938, 0.04001, 0.03969", \
+            "0.03917, 0.03911, 0.03946, 0.03999, 0.04001, 0.04017", \
+            "0.0422, 0.04206, 0.04235, 0.0428, 0.04343, 0.0436", \
+            "0.05619, 0.05578, 0.05575, 0.05614, 0.05654, 0.05678", \
+            "0.07702, 0.07629, 0.07586, 0.07603, 0.07649, 0.07695" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02215, 0.02207, 0.02237, 0.02295, 0.02348, 0.02359", \
-            "0.02263, 0.02231, 0.02267, 0.02325, 0.02319, 0.02334", \
+            "0.02209, 0.02207, 0.0224, 0.02295, 0.02348, 0.02359", \
+            "0.02261, 0.0223, 0.02268, 0.02325, 0.02319, 0.02334", \
             "0.02527, 0.0249, 0.02522, 0.02577, 0.02627, 0.02644", \
             "0.03884, 0.03822, 0.03824, 0.0387, 0.03917, 0.0394", \
-            "0.05952, 0.05856, 0.0581, 0.05825, 0.05872, 0.05919" \
+            "0.05952, 0.05856, 0.0581, 0.05824, 0.05873, 0.05918" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02522, 0.02537, 0.02596, 0.02636, 0.02746, 0.02594", \
-            "0.02505, 0.02504, 0.02555, 0.02607, 0.0257, 0.02567", \
-            "0.0282, 0.0278, 0.02789, 0.02834, 0.02888, 0.02905", \
-            "0.04484, 0.04352, 0.04259, 0.04254, 0.04277, 0.04297", \
-            "0.069, 0.06702, 0.06489, 0.06422, 0.06421, 0.06443" \
+            "0.02516, 0.02537, 0.02593, 0.02636, 0.02678, 0.02671", \
+            "0.02504, 0.02503, 0.02549, 0.02607, 0.02613, 0.02625", \
+            "0.02821, 0.02779, 0.02789, 0.02833, 0.02887, 0.02906", \
+            "0.04486, 0.04353, 0.04259, 0.04254, 0.04277, 0.04297", \
+            "0.06899, 0.06702, 0.06489, 0.06421, 0.06421, 0.06443" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02891, 0.02883, 0.02932, 0.02991, 0.0302, 0.02937", \
-            "0.02879, 0.02852, 0.02897, 0.02959, 0.02958, 0.02937", \
-            "0.03213, 0.03139, 0.03142, 0.03196, 0.03237, 0.03246", \
-            "0.04896, 0.04737, 0.04616, 0.04615, 0.04646, 0.04665", \
-            "0.07312, 0.07098, 0.06844, 0.06767, 0.06773, 0.06797" \
+            "0.02882, 0.02883, 0.02934, 0.0299, 0.03016, 0.02979", \
+            "0.02877, 0.02851, 0.02897, 0.02958, 0.02946, 0.02945", \
+            "0.03212, 0.0314, 0.03143, 0.03193, 0.03235, 0.03243", \
+            "0.04896, 0.04737, 0.04616, 0.04615, 0.04646, 0.04664", \
+            "0.07312, 0.07098, 0.06844, 0.06767, 0.06774, 0.06796" \
           );
         }
       }

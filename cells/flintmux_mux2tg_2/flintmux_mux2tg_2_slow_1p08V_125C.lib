@@ -345,7 +345,7 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008448, 0.01189, 0.01235, 0.01271, 0.01292, 0.01298", \
+            "0.008082, 0.01189, 0.01235, 0.01271, 0.01292, 0.01298", \
             "0.01151, 0.01169, 0.01212, 0.01243, 0.0126, 0.01266", \
             "0.01141, 0.01153, 0.01186, 0.0122, 0.01244, 0.01254", \
             "0.01227, 0.01216, 0.01222, 0.01248, 0.01277, 0.01295", \
@@ -356,11 +356,11 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008733, 0.01736, 0.01793, 0.01826, 0.01807, 0.01836", \
-            "0.01705, 0.01725, 0.0177, 0.01809, 0.01828, 0.01814", \
-            "0.01703, 0.01711, 0.01748, 0.01788, 0.01809, 0.018", \
-            "0.01801, 0.01779, 0.01782, 0.01811, 0.01841, 0.0185", \
-            "0.01987, 0.01936, 0.01907, 0.01918, 0.01944, 0.0196" \
+            "0.007801, 0.01745, 0.01793, 0.01823, 0.0183, 0.01831", \
+            "0.01701, 0.01724, 0.0177, 0.018, 0.01813, 0.0181", \
+            "0.01702, 0.01711, 0.01747, 0.01789, 0.01807, 0.01807", \
+            "0.01801, 0.01779, 0.01782, 0.01811, 0.01841, 0.01852", \
+            "0.01987, 0.01936, 0.01907, 0.01918, 0.01944, 0.01961" \
           );
         }
       }
@@ -370,10 +370,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006971, 0.009134, 0.0096, 0.00996, 0.01017, 0.01023", \
-            "0.008732, 0.008932, 0.009381, 0.009708, 0.009865, 0.009921", \
-            "0.008608, 0.008736, 0.00907, 0.009419, 0.009656, 0.009757", \
-            "0.009452, 0.009345, 0.009412, 0.009671, 0.009957, 0.01014", \
+            "0.006703, 0.009134, 0.0096, 0.00996, 0.01017, 0.01023", \
+            "0.008734, 0.008932, 0.009381, 0.009707, 0.009865, 0.00992", \
+            "0.008608, 0.008736, 0.00907, 0.009419, 0.009655, 0.009757", \
+            "0.009452, 0.009345, 0.009412, 0.009672, 0.009957, 0.01014", \
             "0.01128, 0.0109, 0.01071, 0.01081, 0.01103, 0.01122" \
           );
         }
@@ -381,10 +381,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01067, 0.02032, 0.02075, 0.02098, 0.02137, 0.0211", \
-            "0.01984, 0.02004, 0.02051, 0.02085, 0.02088, 0.02092", \
-            "0.01982, 0.01989, 0.02026, 0.02064, 0.02088, 0.02081", \
-            "0.02077, 0.02056, 0.02059, 0.02088, 0.02119, 0.0213", \
+            "0.009756, 0.02028, 0.02075, 0.0211, 0.02111, 0.02105", \
+            "0.01981, 0.02004, 0.02051, 0.02077, 0.02091, 0.02087", \
+            "0.0198, 0.01989, 0.02026, 0.02066, 0.02086, 0.02087", \
+            "0.02077, 0.02056, 0.02059, 0.02089, 0.02118, 0.02129", \
             "0.02262, 0.02213, 0.02184, 0.02195, 0.02221, 0.02238" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007252, 0.008533, 0.0091, 0.00946, 0.009556, 0.009575", \
-            "0.007386, 0.007667, 0.008167, 0.008384, 0.008485, 0.008508", \
-            "0.006938, 0.007091, 0.007477, 0.007864, 0.008085, 0.008167", \
-            "0.008606, 0.008438, 0.008529, 0.008814, 0.009092, 0.009258", \
-            "0.01196, 0.01144, 0.01125, 0.01138, 0.01162, 0.01181" \
+            "0.007123, 0.008533, 0.0091, 0.00946, 0.009556, 0.009574", \
+            "0.007389, 0.00767, 0.008167, 0.008384, 0.008485, 0.008507", \
+            "0.006938, 0.007091, 0.007477, 0.007864, 0.008084, 0.008166", \
+            "0.008606, 0.008438, 0.008529, 0.008815, 0.009093, 0.009258", \
+            "0.01196, 0.01144, 0.01125, 0.01139, 0.01162, 0.01181" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0178, 0.02342, 0.02406, 0.02446, 0.02488, 0.02414", \
-            "0.0223, 0.02262, 0.02311, 0.02344, 0.02308, 0.02328", \
-            "0.02203, 0.02218, 0.02259, 0.023, 0.02319, 0.02312", \
-            "0.02393, 0.02362, 0.02365, 0.02396, 0.02425, 0.02436", \
-            "0.0273, 0.02661, 0.02627, 0.02641, 0.02667, 0.02683" \
+            "0.0173, 0.02345, 0.02406, 0.02426, 0.0244, 0.02409", \
+            "0.02228, 0.02259, 0.02311, 0.02329, 0.0233, 0.02323", \
+            "0.02205, 0.02218, 0.0226, 0.02301, 0.02317, 0.02316", \
+            "0.02393, 0.02362, 0.02365, 0.02397, 0.02424, 0.02434", \
+            "0.0273, 0.02661, 0.02627, 0.02641, 0.02666, 0.02682" \
           );
         }
       }
@@ -422,21 +422,21 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02464, 0.02512, 0.02548, 0.02606, 0.02644, 0.02588", \
-            "0.0247, 0.02486, 0.02517, 0.02533, 0.02562, 0.02573", \
-            "0.02511, 0.02525, 0.0256, 0.02596, 0.02612, 0.02594", \
-            "0.02678, 0.02687, 0.02716, 0.02749, 0.02771, 0.02784", \
-            "0.02924, 0.02928, 0.02951, 0.02982, 0.03007, 0.0302" \
+            "0.02455, 0.0252, 0.02548, 0.0257, 0.02579, 0.02588", \
+            "0.02466, 0.02488, 0.02517, 0.02534, 0.02563, 0.02573", \
+            "0.02509, 0.02526, 0.0256, 0.02592, 0.02612, 0.02623", \
+            "0.02678, 0.02688, 0.02717, 0.02748, 0.02771, 0.02784", \
+            "0.02924, 0.02928, 0.02951, 0.02982, 0.03006, 0.0302" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01396, 0.01456, 0.01492, 0.01536, 0.01566, 0.01576", \
-            "0.01413, 0.0143, 0.01469, 0.01492, 0.01514, 0.01524", \
-            "0.01441, 0.01453, 0.01492, 0.01527, 0.01549, 0.01559", \
-            "0.01612, 0.01618, 0.0165, 0.01686, 0.01711, 0.01723", \
+            "0.01387, 0.01456, 0.01492, 0.01536, 0.01566, 0.01576", \
+            "0.01409, 0.01429, 0.01469, 0.01492, 0.01514, 0.01524", \
+            "0.01439, 0.01453, 0.01492, 0.01527, 0.01549, 0.01559", \
+            "0.01612, 0.01618, 0.0165, 0.01687, 0.01711, 0.01723", \
             "0.01873, 0.01873, 0.01899, 0.01935, 0.01961, 0.01975" \
           );
         }
@@ -447,10 +447,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01595, 0.01683, 0.01729, 0.01776, 0.018, 0.01773", \
-            "0.01604, 0.01627, 0.01667, 0.01685, 0.01705, 0.01712", \
-            "0.01602, 0.01617, 0.01654, 0.01691, 0.0171, 0.01705", \
-            "0.01769, 0.01766, 0.01785, 0.01815, 0.0184, 0.01855", \
+            "0.01583, 0.01686, 0.01729, 0.01758, 0.01767, 0.01773", \
+            "0.01602, 0.01628, 0.01667, 0.01686, 0.01706, 0.01712", \
+            "0.01602, 0.01617, 0.01654, 0.01689, 0.0171, 0.0172", \
+            "0.0177, 0.01766, 0.01785, 0.01815, 0.0184, 0.01855", \
             "0.0206, 0.02036, 0.02038, 0.0206, 0.02084, 0.021" \
           );
         }
@@ -458,11 +458,11 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01588, 0.01899, 0.01949, 0.01991, 0.02027, 0.01995", \
-            "0.01822, 0.01846, 0.0189, 0.01918, 0.01911, 0.01926", \
-            "0.01822, 0.01835, 0.01875, 0.01914, 0.01934, 0.01935", \
-            "0.02002, 0.0199, 0.02007, 0.02041, 0.02068, 0.0208", \
-            "0.02302, 0.02267, 0.02263, 0.02288, 0.02314, 0.02329" \
+            "0.01558, 0.019, 0.01949, 0.01981, 0.02003, 0.01992", \
+            "0.01819, 0.01844, 0.0189, 0.0191, 0.01922, 0.01924", \
+            "0.01822, 0.01835, 0.01876, 0.01914, 0.01933, 0.01937", \
+            "0.02002, 0.0199, 0.02008, 0.02042, 0.02068, 0.02078", \
+            "0.02301, 0.02267, 0.02263, 0.02288, 0.02314, 0.02329" \
           );
         }
       }

@@ -345,8 +345,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01429, 0.01467, 0.01523, 0.01573, 0.01591, 0.01605", \
-            "0.01424, 0.01442, 0.01492, 0.01542, 0.01552, 0.01562", \
+            "0.01426, 0.01467, 0.01524, 0.01573, 0.01591, 0.01605", \
+            "0.01425, 0.01442, 0.01492, 0.01542, 0.01552, 0.01562", \
             "0.01442, 0.01444, 0.01473, 0.01522, 0.01554, 0.01572", \
             "0.01738, 0.01688, 0.01664, 0.01679, 0.0171, 0.01734", \
             "0.02238, 0.02128, 0.02049, 0.02028, 0.02041, 0.02062" \
@@ -356,10 +356,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01979, 0.02182, 0.02238, 0.02289, 0.02217, 0.02267", \
-            "0.02145, 0.02154, 0.02206, 0.02255, 0.02286, 0.02263", \
-            "0.02177, 0.02165, 0.02195, 0.02245, 0.02281, 0.02283", \
-            "0.02508, 0.02433, 0.02395, 0.02414, 0.02449, 0.02467", \
+            "0.01946, 0.02182, 0.0224, 0.02288, 0.02287, 0.02258", \
+            "0.02142, 0.02153, 0.02208, 0.02254, 0.02266, 0.02255", \
+            "0.02177, 0.02165, 0.02195, 0.02246, 0.02277, 0.02277", \
+            "0.02508, 0.02433, 0.02396, 0.02415, 0.02448, 0.02464", \
             "0.03026, 0.02891, 0.02787, 0.02766, 0.02784, 0.02804" \
           );
         }
@@ -370,8 +370,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01085, 0.01117, 0.01175, 0.01223, 0.01242, 0.01258", \
-            "0.01069, 0.01088, 0.01142, 0.01192, 0.01201, 0.0121", \
+            "0.01084, 0.01117, 0.01176, 0.01223, 0.01242, 0.01258", \
+            "0.01069, 0.01089, 0.01142, 0.01192, 0.01201, 0.0121", \
             "0.01084, 0.01087, 0.01117, 0.01165, 0.01198, 0.01215", \
             "0.01379, 0.01329, 0.01305, 0.01321, 0.01352, 0.01376", \
             "0.01879, 0.01769, 0.0169, 0.01669, 0.01682, 0.01703" \
@@ -381,11 +381,11 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02274, 0.02543, 0.026, 0.02649, 0.02645, 0.02633", \
-            "0.025, 0.0251, 0.02559, 0.0261, 0.02616, 0.02613", \
-            "0.02531, 0.02518, 0.02548, 0.026, 0.02635, 0.02637", \
-            "0.02858, 0.02785, 0.02748, 0.02767, 0.02801, 0.0282", \
-            "0.03376, 0.03243, 0.03139, 0.03118, 0.03137, 0.03158" \
+            "0.02235, 0.02543, 0.02599, 0.02648, 0.02649, 0.02624", \
+            "0.02497, 0.02509, 0.02563, 0.0261, 0.02616, 0.02605", \
+            "0.02531, 0.02519, 0.02548, 0.02599, 0.02631, 0.0263", \
+            "0.02859, 0.02784, 0.02748, 0.02767, 0.02801, 0.02817", \
+            "0.03377, 0.03242, 0.03139, 0.03118, 0.03137, 0.03157" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.009784, 0.01019, 0.0109, 0.01142, 0.01129, 0.01138", \
-            "0.008726, 0.009011, 0.009575, 0.01006, 0.01011, 0.01016", \
+            "0.009799, 0.01019, 0.01091, 0.01142, 0.01129, 0.01138", \
+            "0.008727, 0.009002, 0.009595, 0.01006, 0.01011, 0.01016", \
             "0.008927, 0.008941, 0.009288, 0.009789, 0.01016, 0.01031", \
             "0.01441, 0.01368, 0.01343, 0.01362, 0.01393, 0.01416", \
-            "0.0233, 0.02185, 0.02094, 0.02081, 0.021, 0.0212" \
+            "0.02329, 0.02186, 0.02095, 0.02081, 0.021, 0.0212" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02748, 0.02905, 0.02976, 0.03009, 0.02967, 0.02949", \
-            "0.02774, 0.02795, 0.02855, 0.02897, 0.02912, 0.02885", \
-            "0.02829, 0.02817, 0.02852, 0.02905, 0.02936, 0.02943", \
-            "0.03433, 0.03327, 0.03283, 0.03306, 0.0334, 0.03357", \
-            "0.04339, 0.0417, 0.04039, 0.04024, 0.04046, 0.04066" \
+            "0.02722, 0.02904, 0.02975, 0.03008, 0.02972, 0.02941", \
+            "0.02771, 0.02795, 0.02858, 0.02896, 0.02889, 0.02877", \
+            "0.02829, 0.02817, 0.02852, 0.02903, 0.02936, 0.02936", \
+            "0.03434, 0.03329, 0.03284, 0.03306, 0.0334, 0.03354", \
+            "0.0434, 0.04169, 0.04039, 0.04024, 0.04046, 0.04065" \
           );
         }
       }
@@ -422,20 +422,20 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02903, 0.03133, 0.03168, 0.03203, 0.03168, 0.03216", \
-            "0.03098, 0.03114, 0.03153, 0.03188, 0.03242, 0.03219", \
-            "0.03194, 0.03207, 0.03247, 0.03294, 0.0332, 0.03336", \
-            "0.03635, 0.03636, 0.03664, 0.03706, 0.03736, 0.03754", \
-            "0.04278, 0.04268, 0.04285, 0.04323, 0.04359, 0.04376" \
+            "0.0285, 0.03134, 0.03165, 0.03203, 0.03245, 0.03216", \
+            "0.03096, 0.03114, 0.03152, 0.03188, 0.03205, 0.03219", \
+            "0.03197, 0.03209, 0.03249, 0.03293, 0.03322, 0.03336", \
+            "0.03635, 0.03636, 0.03665, 0.03706, 0.03736, 0.03754", \
+            "0.04281, 0.0427, 0.04285, 0.04323, 0.04359, 0.04376" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01526, 0.01804, 0.01846, 0.01904, 0.01916, 0.01948", \
-            "0.01775, 0.01784, 0.01832, 0.01879, 0.01891, 0.01903", \
-            "0.01852, 0.01856, 0.01901, 0.01952, 0.01981, 0.01994", \
+            "0.01494, 0.01804, 0.01848, 0.01904, 0.01916, 0.01948", \
+            "0.01772, 0.01783, 0.01832, 0.01879, 0.01891, 0.01903", \
+            "0.01851, 0.01856, 0.01901, 0.01952, 0.01981, 0.01994", \
             "0.02287, 0.02281, 0.02316, 0.02363, 0.02395, 0.02412", \
             "0.02941, 0.02922, 0.02942, 0.02985, 0.03021, 0.03042" \
           );
@@ -447,21 +447,21 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01941, 0.02076, 0.02129, 0.02172, 0.02148, 0.02177", \
-            "0.01985, 0.02007, 0.02055, 0.02097, 0.02127, 0.02117", \
-            "0.02043, 0.02051, 0.02088, 0.02137, 0.02168, 0.02183", \
-            "0.02538, 0.02502, 0.02503, 0.02534, 0.02565, 0.02585", \
-            "0.03304, 0.03227, 0.0319, 0.03202, 0.03229, 0.03248" \
+            "0.01915, 0.02076, 0.02128, 0.02172, 0.02187, 0.02177", \
+            "0.01984, 0.02007, 0.02056, 0.02097, 0.02108, 0.02117", \
+            "0.02045, 0.02052, 0.02089, 0.02136, 0.02169, 0.02183", \
+            "0.02538, 0.02502, 0.02504, 0.02534, 0.02565, 0.02585", \
+            "0.03305, 0.03228, 0.0319, 0.03202, 0.03229, 0.03248" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02137, 0.02354, 0.02411, 0.02457, 0.02441, 0.02449", \
-            "0.02274, 0.0229, 0.02343, 0.02388, 0.02402, 0.02394", \
-            "0.02341, 0.02337, 0.02376, 0.02428, 0.02458, 0.02469", \
-            "0.0286, 0.02804, 0.028, 0.02834, 0.02868, 0.02884", \
+            "0.02108, 0.02354, 0.02411, 0.02456, 0.02444, 0.02445", \
+            "0.02271, 0.02289, 0.02345, 0.02388, 0.0239, 0.0239", \
+            "0.0234, 0.02336, 0.02376, 0.02428, 0.02458, 0.02465", \
+            "0.0286, 0.02805, 0.028, 0.02835, 0.02868, 0.02883", \
             "0.0364, 0.03546, 0.03491, 0.03504, 0.03534, 0.03554" \
           );
         }

@@ -345,8 +345,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03171, 0.03085, 0.03107, 0.03189, 0.03251, 0.03273", \
-            "0.03205, 0.03075, 0.03069, 0.03164, 0.03196, 0.03222", \
+            "0.03162, 0.03085, 0.03107, 0.03189, 0.03251, 0.03273", \
+            "0.03206, 0.03074, 0.0308, 0.03164, 0.03196, 0.03222", \
             "0.03491, 0.03277, 0.03182, 0.03217, 0.03297, 0.03333", \
             "0.05167, 0.04648, 0.04175, 0.03988, 0.03952, 0.03965", \
             "0.07419, 0.06691, 0.05784, 0.05344, 0.05158, 0.05106" \
@@ -356,11 +356,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03995, 0.04034, 0.03969, 0.0404, 0.04072, 0.04044", \
-            "0.04275, 0.04015, 0.03943, 0.0402, 0.04039, 0.04028", \
-            "0.04584, 0.04247, 0.04054, 0.04085, 0.04139, 0.0415", \
-            "0.06325, 0.05735, 0.05091, 0.04884, 0.04858, 0.0487", \
-            "0.08578, 0.07827, 0.06728, 0.06238, 0.06074, 0.06036" \
+            "0.03941, 0.04034, 0.03967, 0.0404, 0.04057, 0.04007", \
+            "0.04267, 0.04013, 0.03943, 0.04019, 0.04039, 0.04015", \
+            "0.04582, 0.04247, 0.04055, 0.04083, 0.04137, 0.04131", \
+            "0.06324, 0.05735, 0.05091, 0.04883, 0.04857, 0.04866", \
+            "0.08578, 0.07827, 0.06728, 0.06238, 0.06073, 0.06036" \
           );
         }
       }
@@ -370,9 +370,9 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0273, 0.02638, 0.02669, 0.02756, 0.02818, 0.02836", \
-            "0.02749, 0.02624, 0.02648, 0.02726, 0.02762, 0.02787", \
-            "0.0304, 0.02827, 0.02735, 0.02772, 0.02856, 0.02892", \
+            "0.02724, 0.02638, 0.0267, 0.02756, 0.02818, 0.02836", \
+            "0.02749, 0.02624, 0.02638, 0.02726, 0.02762, 0.02787", \
+            "0.0304, 0.02827, 0.02735, 0.02772, 0.02855, 0.02891", \
             "0.0472, 0.042, 0.03726, 0.0354, 0.03505, 0.03518", \
             "0.06972, 0.06243, 0.05335, 0.04895, 0.0471, 0.04658" \
           );
@@ -381,11 +381,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0439, 0.04485, 0.04412, 0.04489, 0.0454, 0.04393", \
-            "0.04721, 0.04463, 0.04387, 0.04462, 0.04483, 0.04461", \
-            "0.05025, 0.0469, 0.04496, 0.04526, 0.04579, 0.04591", \
-            "0.06761, 0.06173, 0.05529, 0.05324, 0.05298, 0.05311", \
-            "0.09015, 0.08264, 0.07167, 0.06678, 0.06514, 0.06477" \
+            "0.04331, 0.04485, 0.04414, 0.04488, 0.04497, 0.04442", \
+            "0.04716, 0.04461, 0.04387, 0.04462, 0.04478, 0.04456", \
+            "0.05026, 0.0469, 0.04497, 0.04524, 0.04577, 0.04572", \
+            "0.06762, 0.06173, 0.0553, 0.05323, 0.05298, 0.05307", \
+            "0.09016, 0.08264, 0.07167, 0.06677, 0.06514, 0.06476" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02575, 0.02489, 0.02547, 0.0263, 0.02687, 0.02713", \
-            "0.02497, 0.02383, 0.02407, 0.02509, 0.02541, 0.02561", \
+            "0.02573, 0.02489, 0.02539, 0.0263, 0.02687, 0.02713", \
+            "0.02498, 0.0238, 0.02413, 0.02509, 0.02541, 0.02561", \
             "0.03035, 0.02756, 0.02621, 0.02648, 0.02708, 0.02741", \
             "0.0568, 0.05062, 0.04403, 0.04179, 0.04132, 0.04138", \
-            "0.09107, 0.08345, 0.07174, 0.06647, 0.06448, 0.06391" \
+            "0.09107, 0.08345, 0.07173, 0.06647, 0.06448, 0.06391" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04894, 0.04887, 0.04843, 0.04932, 0.05016, 0.04756", \
-            "0.05049, 0.04795, 0.04736, 0.04828, 0.04844, 0.04821", \
-            "0.05607, 0.05228, 0.04995, 0.05012, 0.05052, 0.0506", \
-            "0.0839, 0.07725, 0.06863, 0.06597, 0.06557, 0.06562", \
-            "0.1183, 0.1105, 0.09685, 0.0906, 0.08874, 0.08828" \
+            "0.04845, 0.04887, 0.04845, 0.04931, 0.04925, 0.04831", \
+            "0.05041, 0.04794, 0.04737, 0.04827, 0.04837, 0.04806", \
+            "0.05605, 0.05227, 0.04995, 0.05014, 0.05051, 0.05042", \
+            "0.08391, 0.07726, 0.06863, 0.06597, 0.06557, 0.06558", \
+            "0.1183, 0.1105, 0.09685, 0.0906, 0.08874, 0.08827" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04958, 0.05099, 0.05098, 0.05163, 0.05185, 0.05343", \
-            "0.05265, 0.05134, 0.05147, 0.05211, 0.05279, 0.05341", \
-            "0.0559, 0.05445, 0.05435, 0.05501, 0.05578, 0.05602", \
-            "0.07034, 0.06846, 0.06778, 0.06821, 0.06882, 0.06918", \
-            "0.09161, 0.08906, 0.08755, 0.08746, 0.08817, 0.08869" \
+            "0.04885, 0.05099, 0.05094, 0.05163, 0.0521, 0.05234", \
+            "0.05256, 0.05134, 0.05142, 0.05211, 0.05244, 0.05277", \
+            "0.05589, 0.05448, 0.05435, 0.05499, 0.05575, 0.05605", \
+            "0.07034, 0.06846, 0.06778, 0.06821, 0.06881, 0.06918", \
+            "0.0916, 0.08907, 0.08756, 0.08746, 0.08816, 0.0887" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.034, 0.03474, 0.03379, 0.03449, 0.03534, 0.03553", \
-            "0.03755, 0.03497, 0.03422, 0.03493, 0.03519, 0.03547", \
-            "0.04036, 0.03767, 0.0368, 0.03747, 0.03808, 0.0384", \
+            "0.03357, 0.03474, 0.03382, 0.03449, 0.03534, 0.03553", \
+            "0.03746, 0.03495, 0.03422, 0.03493, 0.03519, 0.03547", \
+            "0.04035, 0.03766, 0.0368, 0.03747, 0.03808, 0.0384", \
             "0.05417, 0.05118, 0.04982, 0.05028, 0.05093, 0.05131", \
-            "0.07475, 0.07131, 0.06915, 0.06904, 0.06971, 0.07033" \
+            "0.07476, 0.0713, 0.06915, 0.06904, 0.06971, 0.07033" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03767, 0.03794, 0.03823, 0.03896, 0.03936, 0.04028", \
-            "0.03881, 0.03759, 0.03777, 0.0386, 0.0391, 0.03951", \
-            "0.04313, 0.04101, 0.04028, 0.04075, 0.04143, 0.04172", \
-            "0.06357, 0.05954, 0.0559, 0.055, 0.05507, 0.05528", \
-            "0.09134, 0.08625, 0.07964, 0.07696, 0.07633, 0.0763" \
+            "0.03729, 0.03794, 0.03817, 0.03896, 0.03948, 0.03974", \
+            "0.03877, 0.03757, 0.03778, 0.0386, 0.03893, 0.03919", \
+            "0.04312, 0.04102, 0.04028, 0.04073, 0.04141, 0.04173", \
+            "0.06357, 0.05954, 0.0559, 0.055, 0.05506, 0.05528", \
+            "0.09134, 0.08626, 0.07964, 0.07696, 0.07632, 0.0763" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04147, 0.04181, 0.04111, 0.0419, 0.04275, 0.04154", \
-            "0.04402, 0.04146, 0.04079, 0.0416, 0.04181, 0.04184", \
-            "0.04822, 0.04497, 0.04337, 0.0438, 0.0443, 0.0445", \
-            "0.06904, 0.06421, 0.05923, 0.05812, 0.05825, 0.05847", \
-            "0.09652, 0.09092, 0.083, 0.07982, 0.07923, 0.07931" \
+            "0.04101, 0.04181, 0.04114, 0.0419, 0.0423, 0.04192", \
+            "0.04394, 0.04145, 0.04079, 0.0416, 0.04178, 0.04176", \
+            "0.0482, 0.04497, 0.04337, 0.04381, 0.0443, 0.04441", \
+            "0.06904, 0.06422, 0.05922, 0.05813, 0.05825, 0.05844", \
+            "0.09652, 0.09093, 0.083, 0.07982, 0.07922, 0.0793" \
           );
         }
       }

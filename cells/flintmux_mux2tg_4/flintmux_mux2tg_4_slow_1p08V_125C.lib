@@ -345,22 +345,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01869, 0.01929, 0.01994, 0.0206, 0.02103, 0.02116", \
+            "0.01857, 0.01929, 0.01994, 0.0206, 0.02103, 0.02116", \
             "0.01907, 0.01913, 0.01974, 0.02036, 0.02072, 0.02087", \
             "0.019, 0.01901, 0.01949, 0.02012, 0.02057, 0.02077", \
             "0.02038, 0.01986, 0.01978, 0.02015, 0.02063, 0.02095", \
-            "0.02323, 0.02192, 0.02121, 0.02121, 0.02154, 0.02187" \
+            "0.02323, 0.02192, 0.02122, 0.02121, 0.02154, 0.02187" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02114, 0.02481, 0.02521, 0.02569, 0.02617, 0.02615", \
-            "0.02462, 0.02449, 0.02504, 0.02565, 0.02595, 0.02599", \
-            "0.02471, 0.02443, 0.02482, 0.02549, 0.02588, 0.02596", \
-            "0.02637, 0.02544, 0.0251, 0.0255, 0.02599, 0.02619", \
-            "0.02935, 0.02767, 0.02655, 0.02649, 0.02687, 0.02716" \
+            "0.0207, 0.02472, 0.02521, 0.02585, 0.02605, 0.02604", \
+            "0.02455, 0.02446, 0.02503, 0.02567, 0.02595, 0.0259", \
+            "0.02468, 0.02441, 0.02481, 0.02549, 0.02585, 0.02587", \
+            "0.02637, 0.02544, 0.02511, 0.02549, 0.02599, 0.02617", \
+            "0.02935, 0.02767, 0.02656, 0.02649, 0.02686, 0.02715" \
           );
         }
       }
@@ -370,8 +370,8 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01609, 0.01654, 0.01722, 0.01787, 0.01829, 0.01842", \
-            "0.01628, 0.01637, 0.01702, 0.01765, 0.01801, 0.01814", \
+            "0.01601, 0.01654, 0.01722, 0.01787, 0.01829, 0.01842", \
+            "0.01628, 0.01637, 0.01702, 0.01765, 0.018, 0.01814", \
             "0.01619, 0.01623, 0.01672, 0.01736, 0.01781, 0.01801", \
             "0.01757, 0.01705, 0.01698, 0.01735, 0.01783, 0.01816", \
             "0.02042, 0.01911, 0.01841, 0.0184, 0.01874, 0.01906" \
@@ -381,10 +381,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02326, 0.02765, 0.02807, 0.02892, 0.02938, 0.02904", \
-            "0.02739, 0.02729, 0.02785, 0.0285, 0.02871, 0.02876", \
-            "0.02749, 0.02722, 0.02759, 0.02828, 0.02867, 0.02863", \
-            "0.02914, 0.02821, 0.02788, 0.02826, 0.02876, 0.02899", \
+            "0.02278, 0.02755, 0.02807, 0.02874, 0.02893, 0.02893", \
+            "0.02731, 0.02726, 0.02784, 0.02843, 0.02875, 0.02867", \
+            "0.02745, 0.0272, 0.02759, 0.02827, 0.02865, 0.02865", \
+            "0.02914, 0.0282, 0.02788, 0.02826, 0.02876, 0.02894", \
             "0.0321, 0.03042, 0.02931, 0.02925, 0.02963, 0.02991" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01557, 0.01595, 0.01681, 0.01748, 0.01779, 0.01789", \
+            "0.01552, 0.01595, 0.01681, 0.01748, 0.01779, 0.01789", \
             "0.01503, 0.01518, 0.01593, 0.01651, 0.01678, 0.01688", \
-            "0.01459, 0.01464, 0.01519, 0.01587, 0.0163, 0.01648", \
+            "0.01459, 0.01464, 0.01519, 0.01587, 0.0163, 0.01647", \
             "0.01719, 0.01631, 0.01611, 0.01648, 0.01694, 0.01725", \
-            "0.02195, 0.02001, 0.01897, 0.01893, 0.01926, 0.01955" \
+            "0.02195, 0.02001, 0.01897, 0.01894, 0.01926, 0.01955" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02777, 0.03099, 0.03134, 0.03169, 0.03153, 0.03227", \
-            "0.02993, 0.02989, 0.0305, 0.03098, 0.03151, 0.03131", \
-            "0.02977, 0.02953, 0.02998, 0.03068, 0.03106, 0.03111", \
-            "0.03282, 0.03155, 0.03101, 0.03134, 0.03181, 0.03196", \
-            "0.03785, 0.03556, 0.03392, 0.03374, 0.03405, 0.03432" \
+            "0.02742, 0.03081, 0.03134, 0.03192, 0.03199, 0.03217", \
+            "0.02992, 0.02987, 0.03051, 0.03109, 0.03127, 0.03122", \
+            "0.02973, 0.0295, 0.02999, 0.03068, 0.03103, 0.03103", \
+            "0.03282, 0.03154, 0.03102, 0.03135, 0.0318, 0.03196", \
+            "0.03784, 0.03555, 0.03392, 0.03374, 0.03405, 0.03431" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0285, 0.03201, 0.03271, 0.03317, 0.03404, 0.03376", \
-            "0.03176, 0.03193, 0.03242, 0.03298, 0.03327, 0.03359", \
-            "0.0323, 0.0324, 0.03291, 0.03343, 0.03387, 0.03412", \
+            "0.02794, 0.03225, 0.03271, 0.03318, 0.03353, 0.03375", \
+            "0.03168, 0.0319, 0.03242, 0.03289, 0.03338, 0.03359", \
+            "0.03225, 0.03238, 0.03292, 0.03347, 0.03387, 0.03412", \
             "0.03416, 0.03411, 0.03451, 0.03505, 0.03547, 0.03571", \
-            "0.03669, 0.03654, 0.03684, 0.03736, 0.03778, 0.03802" \
+            "0.03669, 0.03655, 0.03684, 0.03736, 0.03778, 0.03802" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01755, 0.02151, 0.02189, 0.02256, 0.0231, 0.02329", \
-            "0.0213, 0.02118, 0.02162, 0.02216, 0.02259, 0.02278", \
-            "0.02179, 0.02153, 0.02196, 0.02258, 0.023, 0.0232", \
-            "0.02366, 0.02327, 0.02356, 0.02416, 0.02462, 0.02485", \
-            "0.02632, 0.02585, 0.02605, 0.02662, 0.02708, 0.02734" \
+            "0.01717, 0.02151, 0.02189, 0.02256, 0.0231, 0.02329", \
+            "0.02123, 0.02115, 0.02162, 0.02216, 0.02259, 0.02278", \
+            "0.02174, 0.02151, 0.02196, 0.02258, 0.023, 0.0232", \
+            "0.02366, 0.02327, 0.02356, 0.02417, 0.02462, 0.02485", \
+            "0.02632, 0.02586, 0.02605, 0.02662, 0.02708, 0.02734" \
           );
         }
       }
@@ -447,10 +447,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02203, 0.02398, 0.02476, 0.02533, 0.02592, 0.02582", \
-            "0.02339, 0.02356, 0.02418, 0.02474, 0.02502, 0.02523", \
-            "0.02345, 0.02352, 0.02405, 0.02465, 0.02508, 0.0253", \
-            "0.02568, 0.02521, 0.02531, 0.02576, 0.02621, 0.02648", \
+            "0.02173, 0.0241, 0.02476, 0.02533, 0.02566, 0.02582", \
+            "0.02335, 0.02354, 0.02418, 0.0247, 0.02508, 0.02523", \
+            "0.02342, 0.02351, 0.02405, 0.02467, 0.02508, 0.0253", \
+            "0.02567, 0.02521, 0.02531, 0.02576, 0.0262, 0.02648", \
             "0.02932, 0.02828, 0.0279, 0.02815, 0.02852, 0.02879" \
           );
         }
@@ -458,11 +458,11 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02266, 0.02625, 0.02662, 0.02712, 0.02731, 0.02778", \
-            "0.02562, 0.02554, 0.02606, 0.02657, 0.02705, 0.02704", \
-            "0.02578, 0.02553, 0.02597, 0.02663, 0.02703, 0.02716", \
-            "0.02824, 0.02741, 0.02729, 0.02775, 0.02822, 0.02841", \
-            "0.03208, 0.0307, 0.02998, 0.03018, 0.03057, 0.03083" \
+            "0.02229, 0.02616, 0.02662, 0.02724, 0.02755, 0.02773", \
+            "0.02557, 0.02551, 0.02606, 0.02663, 0.02693, 0.027", \
+            "0.02574, 0.02551, 0.02598, 0.02663, 0.02702, 0.02712", \
+            "0.02824, 0.02741, 0.02729, 0.02776, 0.02821, 0.02841", \
+            "0.03208, 0.0307, 0.02998, 0.03018, 0.03057, 0.03082" \
           );
         }
       }

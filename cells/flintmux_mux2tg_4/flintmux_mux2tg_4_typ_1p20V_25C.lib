@@ -345,8 +345,8 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02118, 0.0242, 0.0249, 0.02582, 0.0263, 0.02651", \
-            "0.02415, 0.024, 0.02466, 0.02552, 0.02591, 0.02612", \
+            "0.02068, 0.0242, 0.0249, 0.02582, 0.02629, 0.02651", \
+            "0.02415, 0.02401, 0.02466, 0.02552, 0.02591, 0.02612", \
             "0.02446, 0.02412, 0.02442, 0.02513, 0.02572, 0.02605", \
             "0.02925, 0.02744, 0.02649, 0.02651, 0.02698, 0.02739", \
             "0.03682, 0.0334, 0.0309, 0.03007, 0.03009, 0.03038" \
@@ -356,11 +356,11 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02008, 0.03125, 0.03169, 0.03253, 0.03304, 0.03257", \
-            "0.03176, 0.031, 0.03144, 0.03227, 0.0325, 0.0325", \
-            "0.03228, 0.0312, 0.03124, 0.03201, 0.03257, 0.03267", \
-            "0.03772, 0.03511, 0.03349, 0.03347, 0.03397, 0.03426", \
-            "0.04555, 0.04158, 0.03807, 0.03706, 0.03714, 0.03743" \
+            "0.01898, 0.03132, 0.03169, 0.03253, 0.03276, 0.03239", \
+            "0.03167, 0.03096, 0.03143, 0.03226, 0.03252, 0.03236", \
+            "0.03226, 0.03119, 0.03123, 0.03199, 0.03256, 0.03253", \
+            "0.03772, 0.03511, 0.03349, 0.03347, 0.03396, 0.0342", \
+            "0.04555, 0.04158, 0.03807, 0.03706, 0.03714, 0.03741" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01858, 0.02069, 0.02143, 0.02235, 0.02283, 0.02303", \
-            "0.02056, 0.02048, 0.02118, 0.02206, 0.02245, 0.02264", \
-            "0.02087, 0.02055, 0.02087, 0.0216, 0.02217, 0.0225", \
+            "0.01822, 0.02069, 0.02143, 0.02235, 0.02283, 0.02303", \
+            "0.02056, 0.02047, 0.02118, 0.02206, 0.02245, 0.02264", \
+            "0.02087, 0.02055, 0.02087, 0.0216, 0.02217, 0.02249", \
             "0.02567, 0.02386, 0.02291, 0.02294, 0.0234, 0.02382", \
-            "0.03325, 0.02982, 0.02731, 0.02648, 0.02651, 0.0268" \
+            "0.03325, 0.02982, 0.02732, 0.02649, 0.02651, 0.0268" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02228, 0.03493, 0.03524, 0.03611, 0.03644, 0.03606", \
-            "0.0353, 0.03455, 0.03496, 0.03579, 0.03623, 0.036", \
-            "0.03583, 0.03474, 0.03476, 0.03553, 0.03611, 0.03622", \
-            "0.04121, 0.03861, 0.037, 0.03699, 0.03749, 0.03779", \
-            "0.04903, 0.04508, 0.04157, 0.04058, 0.04066, 0.04095" \
+            "0.02129, 0.03491, 0.03524, 0.03611, 0.03634, 0.03588", \
+            "0.03521, 0.03452, 0.03497, 0.03578, 0.03602, 0.03586", \
+            "0.03579, 0.03473, 0.03476, 0.03553, 0.0361, 0.03609", \
+            "0.04121, 0.03861, 0.037, 0.03699, 0.03748, 0.03773", \
+            "0.04903, 0.04507, 0.04158, 0.04058, 0.04066, 0.04094" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01825, 0.01976, 0.02069, 0.02164, 0.02182, 0.02195", \
-            "0.01873, 0.01869, 0.01952, 0.02042, 0.02075, 0.0209", \
+            "0.01802, 0.01976, 0.02069, 0.02164, 0.02182, 0.02195", \
+            "0.01872, 0.0187, 0.01952, 0.02042, 0.02075, 0.0209", \
             "0.01924, 0.01876, 0.01904, 0.01984, 0.02044, 0.02073", \
             "0.02754, 0.02484, 0.02338, 0.02332, 0.02374, 0.02413", \
-            "0.03943, 0.03511, 0.03151, 0.03055, 0.03054, 0.0308" \
+            "0.03943, 0.03511, 0.03151, 0.03054, 0.03054, 0.0308" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0293, 0.03856, 0.03906, 0.03988, 0.03978, 0.03947", \
-            "0.03819, 0.03747, 0.03804, 0.03889, 0.03873, 0.03893", \
-            "0.03888, 0.03777, 0.03779, 0.03859, 0.03918, 0.03923", \
-            "0.0484, 0.04499, 0.04259, 0.04242, 0.04283, 0.04309", \
-            "0.06067, 0.05593, 0.05098, 0.0497, 0.04968, 0.04993" \
+            "0.02845, 0.03855, 0.03906, 0.03988, 0.03995, 0.03929", \
+            "0.0381, 0.03744, 0.03803, 0.03888, 0.03893, 0.03879", \
+            "0.03885, 0.03775, 0.03781, 0.0386, 0.03915, 0.03909", \
+            "0.0484, 0.04498, 0.0426, 0.04242, 0.04283, 0.04303", \
+            "0.06067, 0.05593, 0.05098, 0.04969, 0.04969, 0.04992" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02977, 0.0405, 0.04095, 0.04177, 0.04292, 0.04213", \
-            "0.04027, 0.04027, 0.04079, 0.04145, 0.04165, 0.04207", \
-            "0.04144, 0.0413, 0.04182, 0.04251, 0.04314, 0.04338", \
-            "0.04609, 0.04572, 0.046, 0.04666, 0.04722, 0.04754", \
-            "0.05272, 0.05211, 0.05215, 0.05271, 0.05328, 0.05365" \
+            "0.02849, 0.04047, 0.04095, 0.04177, 0.04225, 0.04212", \
+            "0.04019, 0.04022, 0.04079, 0.04145, 0.0418, 0.04206", \
+            "0.04144, 0.0413, 0.04182, 0.04249, 0.0431, 0.04337", \
+            "0.04609, 0.04572, 0.04601, 0.04667, 0.04722, 0.04754", \
+            "0.05273, 0.05211, 0.05215, 0.05272, 0.05328, 0.05365" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0162, 0.02708, 0.02729, 0.02818, 0.02863, 0.02903", \
-            "0.0276, 0.02683, 0.02722, 0.02792, 0.02838, 0.02862", \
-            "0.02865, 0.02772, 0.02799, 0.02876, 0.02937, 0.02963", \
+            "0.01569, 0.02708, 0.02729, 0.02818, 0.02863, 0.02903", \
+            "0.02751, 0.02679, 0.02722, 0.02792, 0.02838, 0.02862", \
+            "0.02861, 0.0277, 0.02799, 0.02876, 0.02937, 0.02963", \
             "0.03315, 0.03207, 0.03215, 0.03288, 0.03346, 0.03377", \
-            "0.03973, 0.03849, 0.03835, 0.039, 0.0396, 0.03995" \
+            "0.03973, 0.03849, 0.03836, 0.039, 0.0396, 0.03995" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02401, 0.03013, 0.03082, 0.0317, 0.03237, 0.03204", \
-            "0.0295, 0.02948, 0.03016, 0.03093, 0.0312, 0.03148", \
-            "0.03034, 0.03003, 0.03043, 0.03117, 0.03179, 0.03205", \
+            "0.02326, 0.03011, 0.03082, 0.0317, 0.03203, 0.03204", \
+            "0.02946, 0.02946, 0.03016, 0.03094, 0.03127, 0.03148", \
+            "0.03034, 0.03003, 0.03043, 0.03116, 0.03177, 0.03205", \
             "0.03682, 0.03528, 0.03469, 0.03499, 0.03548, 0.03583", \
-            "0.04607, 0.04361, 0.04183, 0.04163, 0.04191, 0.04222" \
+            "0.04608, 0.04361, 0.04183, 0.04163, 0.04191, 0.04222" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02275, 0.03282, 0.03318, 0.03403, 0.0342, 0.03425", \
-            "0.03289, 0.03215, 0.03263, 0.03341, 0.03355, 0.03378", \
-            "0.03377, 0.03274, 0.03289, 0.03367, 0.03428, 0.03443", \
-            "0.04077, 0.03853, 0.03737, 0.03765, 0.03815, 0.03843", \
-            "0.0502, 0.04721, 0.04466, 0.04435, 0.04464, 0.04494" \
+            "0.02207, 0.03282, 0.03318, 0.03403, 0.03429, 0.03416", \
+            "0.03281, 0.03212, 0.03263, 0.0334, 0.03366, 0.0337", \
+            "0.03373, 0.03273, 0.0329, 0.03368, 0.03426, 0.03436", \
+            "0.04077, 0.03853, 0.03737, 0.03765, 0.03815, 0.0384", \
+            "0.0502, 0.04721, 0.04467, 0.04435, 0.04465, 0.04494" \
           );
         }
       }

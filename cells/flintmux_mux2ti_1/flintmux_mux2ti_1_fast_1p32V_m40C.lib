@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00823, 0.008459, 0.008936, 0.009243, 0.009417, 0.00946", \
-            "0.007884, 0.007985, 0.008354, 0.008689, 0.008832, 0.0089", \
-            "0.009137, 0.008997, 0.009048, 0.009319, 0.009689, 0.009828", \
+            "0.008248, 0.008459, 0.008933, 0.009242, 0.009416, 0.009459", \
+            "0.007882, 0.007988, 0.008346, 0.008688, 0.008831, 0.0089", \
+            "0.009135, 0.008995, 0.009048, 0.009319, 0.009689, 0.009828", \
             "0.01737, 0.01666, 0.01605, 0.01586, 0.01596, 0.01609", \
-            "0.02947, 0.02832, 0.02702, 0.02636, 0.02617, 0.02618" \
+            "0.02947, 0.02832, 0.02702, 0.02636, 0.02616, 0.02618" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01928, 0.01946, 0.01991, 0.02017, 0.02026, 0.02071", \
-            "0.01894, 0.01902, 0.01941, 0.01978, 0.02015, 0.01913", \
-            "0.02046, 0.02025, 0.02033, 0.02065, 0.02103, 0.02109", \
-            "0.02899, 0.02816, 0.02748, 0.02739, 0.02754, 0.02768", \
-            "0.04113, 0.03988, 0.03843, 0.03786, 0.03778, 0.03786" \
+            "0.01923, 0.01946, 0.01991, 0.02024, 0.02037, 0.02013", \
+            "0.01893, 0.01902, 0.01941, 0.01978, 0.01977, 0.01973", \
+            "0.02046, 0.02025, 0.02033, 0.02065, 0.02102, 0.02105", \
+            "0.02898, 0.02816, 0.02748, 0.02739, 0.02754, 0.02767", \
+            "0.04113, 0.03988, 0.03842, 0.03785, 0.03778, 0.03786" \
           );
         }
       }
@@ -370,21 +370,21 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007828, 0.008045, 0.008526, 0.008831, 0.009008, 0.009057", \
-            "0.007475, 0.007583, 0.007958, 0.008273, 0.008431, 0.008495", \
-            "0.008724, 0.008583, 0.008633, 0.008896, 0.00925, 0.009386", \
+            "0.007848, 0.008045, 0.008527, 0.00883, 0.009008, 0.009056", \
+            "0.007475, 0.007579, 0.007932, 0.008272, 0.00843, 0.008495", \
+            "0.008724, 0.008582, 0.008633, 0.008896, 0.00925, 0.009385", \
             "0.01695, 0.01624, 0.01563, 0.01544, 0.01553, 0.01566", \
-            "0.02904, 0.0279, 0.0266, 0.02593, 0.02574, 0.02575" \
+            "0.02904, 0.0279, 0.02659, 0.02593, 0.02574, 0.02575" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0197, 0.01989, 0.02031, 0.0206, 0.02076, 0.02117", \
-            "0.01936, 0.01946, 0.01984, 0.02022, 0.02055, 0.01956", \
-            "0.02089, 0.02069, 0.02076, 0.02108, 0.02148, 0.02154", \
-            "0.02941, 0.0286, 0.02792, 0.02783, 0.02798, 0.02812", \
+            "0.01965, 0.01989, 0.02033, 0.02068, 0.02081, 0.02058", \
+            "0.01935, 0.01945, 0.01984, 0.02022, 0.02019, 0.02016", \
+            "0.02089, 0.02068, 0.02076, 0.02108, 0.02147, 0.0215", \
+            "0.02942, 0.0286, 0.02792, 0.02783, 0.02798, 0.02811", \
             "0.04157, 0.04032, 0.03887, 0.0383, 0.03822, 0.0383" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008379, 0.00864, 0.009082, 0.009451, 0.009467, 0.009873", \
-            "0.007591, 0.007744, 0.008133, 0.008414, 0.008431, 0.008488", \
-            "0.009646, 0.009602, 0.009753, 0.01009, 0.01035, 0.01047", \
-            "0.02542, 0.02493, 0.02455, 0.02451, 0.02464, 0.02479", \
-            "0.04914, 0.04824, 0.04735, 0.04694, 0.04693, 0.04701" \
+            "0.008444, 0.00864, 0.009092, 0.009447, 0.009466, 0.009872", \
+            "0.007601, 0.00773, 0.008122, 0.008414, 0.00843, 0.008488", \
+            "0.00965, 0.0096, 0.009752, 0.01009, 0.01035, 0.01047", \
+            "0.02542, 0.02492, 0.02454, 0.02451, 0.02464, 0.02479", \
+            "0.04914, 0.04824, 0.04734, 0.04694, 0.04693, 0.04701" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03528, 0.03542, 0.03587, 0.0363, 0.03642, 0.03239", \
-            "0.03455, 0.0346, 0.03512, 0.03547, 0.03586, 0.03445", \
-            "0.03703, 0.03694, 0.03713, 0.03752, 0.03772, 0.03776", \
-            "0.05329, 0.05271, 0.05234, 0.05245, 0.05273, 0.05286", \
-            "0.07714, 0.07615, 0.07519, 0.07495, 0.07505, 0.0752" \
+            "0.03513, 0.03542, 0.03582, 0.03608, 0.03635, 0.03568", \
+            "0.03452, 0.03464, 0.03509, 0.03547, 0.03532, 0.03528", \
+            "0.03701, 0.03692, 0.03713, 0.03752, 0.0377, 0.03774", \
+            "0.05327, 0.05269, 0.05234, 0.05244, 0.05272, 0.05285", \
+            "0.07711, 0.07613, 0.07519, 0.07494, 0.07505, 0.07521" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02878, 0.02903, 0.02887, 0.02965, 0.0303, 0.02468", \
-            "0.02833, 0.02849, 0.02886, 0.02934, 0.02848, 0.0282", \
-            "0.02979, 0.02992, 0.03033, 0.03063, 0.03089, 0.03087", \
-            "0.03857, 0.0386, 0.03889, 0.03929, 0.03934, 0.03946", \
-            "0.05157, 0.05153, 0.05175, 0.0521, 0.05236, 0.05244" \
+            "0.02868, 0.02903, 0.02934, 0.02965, 0.02999, 0.03013", \
+            "0.02834, 0.02851, 0.02893, 0.02934, 0.02922, 0.02931", \
+            "0.02978, 0.02991, 0.03033, 0.03065, 0.03087, 0.0309", \
+            "0.03857, 0.03862, 0.03891, 0.03929, 0.03934, 0.03946", \
+            "0.05157, 0.05156, 0.05175, 0.05209, 0.05237, 0.05242" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0168, 0.01704, 0.01764, 0.01785, 0.01793, 0.01834", \
-            "0.0161, 0.01623, 0.01676, 0.01696, 0.01694, 0.01702", \
+            "0.01679, 0.01704, 0.01748, 0.01785, 0.01793, 0.01834", \
+            "0.0161, 0.01624, 0.01672, 0.01696, 0.01694, 0.01702", \
             "0.01721, 0.01733, 0.01777, 0.01817, 0.01834, 0.01842", \
             "0.02564, 0.02568, 0.02602, 0.02643, 0.02676, 0.02686", \
-            "0.0385, 0.03845, 0.0387, 0.03908, 0.03943, 0.03956" \
+            "0.03849, 0.03845, 0.0387, 0.03908, 0.03944, 0.03955" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01858, 0.01884, 0.01898, 0.01955, 0.01988, 0.01728", \
-            "0.01796, 0.01811, 0.0185, 0.01888, 0.01846, 0.01834", \
-            "0.01972, 0.01976, 0.02004, 0.02036, 0.02062, 0.02067", \
-            "0.032, 0.03176, 0.03172, 0.0319, 0.03199, 0.03213", \
-            "0.05036, 0.04988, 0.04955, 0.04952, 0.04965, 0.04973" \
+            "0.01856, 0.01884, 0.01921, 0.01955, 0.01973, 0.02", \
+            "0.01797, 0.01812, 0.01852, 0.01887, 0.01883, 0.0189", \
+            "0.01971, 0.01976, 0.02004, 0.02037, 0.02061, 0.02069", \
+            "0.03199, 0.03177, 0.03173, 0.0319, 0.03199, 0.03212", \
+            "0.05036, 0.0499, 0.04954, 0.04952, 0.04965, 0.04971" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02604, 0.02623, 0.02675, 0.02707, 0.02717, 0.02537", \
-            "0.02533, 0.02541, 0.02594, 0.02622, 0.0264, 0.02573", \
-            "0.02712, 0.02713, 0.02745, 0.02785, 0.02803, 0.02809", \
-            "0.03947, 0.03919, 0.03918, 0.03944, 0.03975, 0.03986", \
-            "0.05782, 0.0573, 0.05694, 0.05702, 0.05724, 0.05738" \
+            "0.02596, 0.02623, 0.02665, 0.02696, 0.02714, 0.02701", \
+            "0.02531, 0.02544, 0.02591, 0.02622, 0.02613, 0.02615", \
+            "0.02711, 0.02712, 0.02745, 0.02784, 0.02802, 0.02808", \
+            "0.03945, 0.03919, 0.03918, 0.03943, 0.03974, 0.03985", \
+            "0.0578, 0.05729, 0.05694, 0.05701, 0.05724, 0.05738" \
           );
         }
       }
@@ -477,7 +477,7 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
       fall_capacitance_range (0.002834, 0.004673);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001889");
+          values ("-0.00189");
         }
         fall_power (scalar) {
           values ("0.002113");
@@ -497,7 +497,7 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           values ("-0.002682");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002899");
         }
       }
     }
@@ -511,7 +511,7 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
       fall_capacitance_range (0.01054, 0.01204);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002525");
+          values ("-0.002526");
         }
         fall_power (scalar) {
           values ("0.01676");

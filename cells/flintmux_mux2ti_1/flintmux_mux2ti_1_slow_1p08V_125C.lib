@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005274, 0.00583, 0.006127, 0.006352, 0.006471, 0.0065", \
-            "0.005401, 0.005564, 0.005866, 0.006041, 0.006125, 0.006157", \
-            "0.005192, 0.005295, 0.005524, 0.005757, 0.005906, 0.005971", \
-            "0.005877, 0.00586, 0.005953, 0.006138, 0.006321, 0.006434", \
-            "0.007345, 0.007217, 0.007184, 0.007294, 0.007456, 0.007578" \
+            "0.005215, 0.00583, 0.006127, 0.006352, 0.00647, 0.006499", \
+            "0.0054, 0.005564, 0.005865, 0.00604, 0.006125, 0.006156", \
+            "0.005191, 0.005294, 0.005523, 0.005756, 0.005906, 0.005971", \
+            "0.005876, 0.005859, 0.005952, 0.006137, 0.006321, 0.006433", \
+            "0.007344, 0.007216, 0.007183, 0.007293, 0.007455, 0.007578" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008858, 0.01263, 0.01293, 0.01316, 0.01323, 0.0132", \
-            "0.01212, 0.01231, 0.01264, 0.01284, 0.01296, 0.01295", \
-            "0.01198, 0.0121, 0.01237, 0.0126, 0.01276, 0.01272", \
-            "0.01275, 0.01271, 0.0128, 0.01303, 0.01322, 0.01331", \
-            "0.01422, 0.01405, 0.01399, 0.01411, 0.0143, 0.01442" \
+            "0.008445, 0.01262, 0.01292, 0.01315, 0.01314, 0.01317", \
+            "0.01211, 0.0123, 0.01264, 0.01286, 0.01292, 0.01293", \
+            "0.01199, 0.0121, 0.01237, 0.01261, 0.01275, 0.01277", \
+            "0.01275, 0.01271, 0.0128, 0.01302, 0.01322, 0.0133", \
+            "0.01421, 0.01404, 0.01398, 0.01411, 0.0143, 0.01441" \
           );
         }
       }
@@ -370,21 +370,21 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0051, 0.005565, 0.005869, 0.006089, 0.006196, 0.006221", \
-            "0.005148, 0.005308, 0.005605, 0.005777, 0.005855, 0.005881", \
-            "0.004935, 0.005036, 0.005261, 0.005488, 0.00563, 0.005689", \
-            "0.005614, 0.005597, 0.005686, 0.005867, 0.006044, 0.006152", \
-            "0.007076, 0.006947, 0.006913, 0.00702, 0.007177, 0.007295" \
+            "0.005053, 0.005564, 0.005869, 0.006088, 0.006196, 0.006221", \
+            "0.005147, 0.005308, 0.005605, 0.005777, 0.005855, 0.00588", \
+            "0.004934, 0.005036, 0.005261, 0.005487, 0.00563, 0.005689", \
+            "0.005614, 0.005596, 0.005685, 0.005866, 0.006044, 0.006151", \
+            "0.007076, 0.006947, 0.006913, 0.007019, 0.007176, 0.007294" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008977, 0.01289, 0.0132, 0.01342, 0.01348, 0.01354", \
-            "0.01239, 0.01258, 0.01292, 0.0131, 0.01321, 0.01323", \
-            "0.01227, 0.01238, 0.01265, 0.01288, 0.01304, 0.01298", \
-            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351, 0.01361", \
+            "0.008572, 0.01291, 0.0132, 0.01343, 0.01342, 0.01351", \
+            "0.01238, 0.01257, 0.01292, 0.01312, 0.01321, 0.01321", \
+            "0.01226, 0.01238, 0.01265, 0.0129, 0.01304, 0.01306", \
+            "0.01303, 0.01299, 0.01309, 0.01331, 0.01351, 0.01359", \
             "0.0145, 0.01433, 0.01427, 0.0144, 0.01459, 0.01471" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005897, 0.006394, 0.006688, 0.006913, 0.007017, 0.00705", \
-            "0.005504, 0.005698, 0.005978, 0.006053, 0.006138, 0.00617", \
-            "0.005126, 0.005246, 0.005499, 0.005778, 0.005912, 0.005968", \
-            "0.006162, 0.006184, 0.006317, 0.006536, 0.006722, 0.006827", \
-            "0.008677, 0.008616, 0.008646, 0.008798, 0.008975, 0.009097" \
+            "0.00587, 0.006394, 0.006688, 0.006913, 0.007017, 0.007049", \
+            "0.005512, 0.005674, 0.005978, 0.006053, 0.006138, 0.00617", \
+            "0.005126, 0.005246, 0.005499, 0.005778, 0.005911, 0.005967", \
+            "0.00616, 0.006183, 0.006316, 0.006535, 0.006721, 0.006827", \
+            "0.008678, 0.008616, 0.008646, 0.008795, 0.008972, 0.009097" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01941, 0.02324, 0.02332, 0.02362, 0.02242, 0.02355", \
-            "0.02213, 0.02229, 0.0227, 0.02293, 0.0232, 0.02291", \
-            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228, 0.02286", \
-            "0.02296, 0.02297, 0.02315, 0.02343, 0.02365, 0.02363", \
-            "0.02547, 0.02538, 0.02541, 0.02561, 0.02583, 0.02588" \
+            "0.01891, 0.02314, 0.02332, 0.02367, 0.02352, 0.02353", \
+            "0.02214, 0.02233, 0.0227, 0.02275, 0.02286, 0.02289", \
+            "0.0219, 0.02203, 0.02235, 0.02263, 0.0228, 0.02283", \
+            "0.02296, 0.02298, 0.02315, 0.02342, 0.02364, 0.02373", \
+            "0.02545, 0.02537, 0.02541, 0.02561, 0.02583, 0.02595" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0188, 0.01912, 0.01933, 0.01982, 0.01933, 0.01987", \
-            "0.01832, 0.01861, 0.01889, 0.01816, 0.02038, 0.01927", \
-            "0.01822, 0.01839, 0.01876, 0.01911, 0.01906, 0.01915", \
-            "0.01886, 0.019, 0.01927, 0.01953, 0.01967, 0.01975", \
-            "0.02024, 0.02036, 0.02059, 0.02084, 0.02101, 0.02102" \
+            "0.01876, 0.01919, 0.01933, 0.01968, 0.01949, 0.01987", \
+            "0.01841, 0.01859, 0.01889, 0.01905, 0.01918, 0.01927", \
+            "0.01822, 0.01838, 0.01871, 0.01902, 0.01905, 0.01915", \
+            "0.01886, 0.01899, 0.01926, 0.01953, 0.01967, 0.01975", \
+            "0.02025, 0.02035, 0.02059, 0.02084, 0.02101, 0.02109" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01115, 0.0115, 0.01178, 0.01203, 0.01229, 0.01233", \
-            "0.01069, 0.01086, 0.01122, 0.01137, 0.01148, 0.01152", \
-            "0.01035, 0.01051, 0.01085, 0.01104, 0.01116, 0.01121", \
-            "0.01097, 0.01111, 0.01141, 0.01167, 0.0118, 0.01186", \
-            "0.0124, 0.0125, 0.01278, 0.01304, 0.01319, 0.01325" \
+            "0.01113, 0.0115, 0.01178, 0.01203, 0.01229, 0.01233", \
+            "0.01068, 0.01086, 0.01122, 0.01137, 0.01148, 0.01152", \
+            "0.01034, 0.0105, 0.01085, 0.01104, 0.01116, 0.01121", \
+            "0.01097, 0.0111, 0.01141, 0.01167, 0.0118, 0.01185", \
+            "0.01239, 0.0125, 0.01278, 0.01304, 0.01318, 0.01325" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01235, 0.01276, 0.01301, 0.01336, 0.01318, 0.01346", \
-            "0.01191, 0.01215, 0.01243, 0.0121, 0.01326, 0.01272", \
-            "0.01167, 0.01182, 0.01213, 0.01244, 0.01248, 0.01256", \
-            "0.01251, 0.01259, 0.0128, 0.01304, 0.0132, 0.01329", \
-            "0.01446, 0.01449, 0.01462, 0.01482, 0.01499, 0.01506" \
+            "0.01231, 0.01279, 0.01301, 0.01329, 0.01325, 0.01346", \
+            "0.01196, 0.01213, 0.01243, 0.01255, 0.01266, 0.01272", \
+            "0.01167, 0.01181, 0.0121, 0.0124, 0.01248, 0.01256", \
+            "0.01251, 0.01259, 0.01279, 0.01303, 0.0132, 0.01329", \
+            "0.01446, 0.01448, 0.01462, 0.01482, 0.01499, 0.01509" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01528, 0.01737, 0.01755, 0.01782, 0.01736, 0.01794", \
-            "0.01641, 0.01657, 0.01696, 0.01715, 0.01734, 0.01722", \
-            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698, 0.01703", \
-            "0.01697, 0.01704, 0.01728, 0.01755, 0.01772, 0.01774", \
-            "0.01894, 0.01894, 0.0191, 0.01933, 0.01951, 0.01956" \
+            "0.01502, 0.01732, 0.01755, 0.01785, 0.0179, 0.01793", \
+            "0.01641, 0.01659, 0.01696, 0.01706, 0.01717, 0.0172", \
+            "0.01612, 0.01627, 0.0166, 0.01684, 0.01698, 0.01702", \
+            "0.01696, 0.01704, 0.01728, 0.01754, 0.01772, 0.01779", \
+            "0.01892, 0.01894, 0.01909, 0.01932, 0.01951, 0.0196" \
           );
         }
       }
@@ -477,7 +477,7 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
       fall_capacitance_range (0.002672, 0.004341);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001183");
+          values ("-0.001184");
         }
         fall_power (scalar) {
           values ("0.001319");

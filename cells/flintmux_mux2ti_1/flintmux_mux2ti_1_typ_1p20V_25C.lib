@@ -345,10 +345,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006799, 0.007058, 0.00745, 0.007747, 0.007855, 0.007894", \
-            "0.006461, 0.006645, 0.006978, 0.007281, 0.007305, 0.007349", \
-            "0.006475, 0.006535, 0.006761, 0.007103, 0.007295, 0.0074", \
-            "0.008775, 0.008598, 0.00855, 0.008697, 0.008918, 0.009068", \
+            "0.006813, 0.007058, 0.007454, 0.007747, 0.007855, 0.007893", \
+            "0.006463, 0.00664, 0.006991, 0.007281, 0.007304, 0.007348", \
+            "0.006474, 0.006534, 0.00676, 0.007102, 0.007295, 0.007399", \
+            "0.008774, 0.008598, 0.008549, 0.008696, 0.008917, 0.009068", \
             "0.01266, 0.01224, 0.01195, 0.01193, 0.01206, 0.0122" \
           );
         }
@@ -356,11 +356,11 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01502, 0.01576, 0.01614, 0.01644, 0.01652, 0.01642", \
-            "0.01513, 0.01529, 0.01573, 0.01599, 0.01603, 0.01606", \
-            "0.01528, 0.01533, 0.0156, 0.01594, 0.01611, 0.01617", \
-            "0.01776, 0.01752, 0.01746, 0.01766, 0.01789, 0.01802", \
-            "0.02169, 0.02119, 0.02084, 0.02086, 0.02103, 0.02117" \
+            "0.01488, 0.01576, 0.01616, 0.01644, 0.01646, 0.01638", \
+            "0.01512, 0.0153, 0.01571, 0.01599, 0.01604, 0.01602", \
+            "0.01528, 0.01533, 0.0156, 0.01594, 0.01611, 0.01614", \
+            "0.01776, 0.01752, 0.01746, 0.01765, 0.01789, 0.018", \
+            "0.02169, 0.02119, 0.02084, 0.02085, 0.02103, 0.02117" \
           );
         }
       }
@@ -370,21 +370,21 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006488, 0.006727, 0.007117, 0.007416, 0.00749, 0.007549", \
-            "0.006142, 0.006318, 0.00665, 0.006941, 0.006971, 0.007011", \
-            "0.006148, 0.006207, 0.006429, 0.006761, 0.006958, 0.007057", \
-            "0.008441, 0.008264, 0.008214, 0.008357, 0.008572, 0.008717", \
-            "0.01232, 0.0119, 0.01161, 0.01158, 0.01171, 0.01184" \
+            "0.006505, 0.006727, 0.007133, 0.007416, 0.007489, 0.007548", \
+            "0.006141, 0.006315, 0.006664, 0.006941, 0.006971, 0.007011", \
+            "0.006148, 0.006207, 0.006429, 0.006761, 0.006958, 0.007056", \
+            "0.008441, 0.008264, 0.008213, 0.008357, 0.008571, 0.008716", \
+            "0.01232, 0.0119, 0.01161, 0.01158, 0.01171, 0.01185" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01531, 0.01611, 0.0165, 0.01679, 0.01671, 0.01677", \
-            "0.01546, 0.01565, 0.01606, 0.01634, 0.01639, 0.0164", \
-            "0.01563, 0.01568, 0.01594, 0.01629, 0.01646, 0.01653", \
-            "0.01812, 0.01788, 0.01782, 0.01801, 0.01825, 0.01838", \
+            "0.01517, 0.01611, 0.0165, 0.01678, 0.01678, 0.01672", \
+            "0.01546, 0.01565, 0.01605, 0.01634, 0.0164, 0.01636", \
+            "0.01563, 0.01568, 0.01594, 0.01629, 0.01647, 0.01649", \
+            "0.01812, 0.01788, 0.01782, 0.01801, 0.01825, 0.01836", \
             "0.02205, 0.02155, 0.0212, 0.02121, 0.02139, 0.02153" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007225, 0.007491, 0.007895, 0.008194, 0.008153, 0.008181", \
-            "0.006355, 0.006545, 0.006817, 0.007158, 0.007073, 0.007115", \
-            "0.006336, 0.00643, 0.006697, 0.007044, 0.007245, 0.007333", \
+            "0.007262, 0.007491, 0.007866, 0.008194, 0.008152, 0.008181", \
+            "0.006358, 0.00653, 0.006875, 0.007157, 0.007073, 0.007114", \
+            "0.006335, 0.00643, 0.006697, 0.007044, 0.007245, 0.007332", \
             "0.01028, 0.01019, 0.01023, 0.01043, 0.01063, 0.01078", \
-            "0.01747, 0.01721, 0.01705, 0.01712, 0.01728, 0.01743" \
+            "0.01748, 0.01721, 0.01705, 0.01711, 0.01728, 0.01743" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02814, 0.02879, 0.02923, 0.02938, 0.02956, 0.02939", \
-            "0.02765, 0.02785, 0.02825, 0.02847, 0.02829, 0.02849", \
-            "0.02785, 0.02792, 0.02827, 0.02865, 0.02897, 0.02904", \
-            "0.03201, 0.03192, 0.03198, 0.03225, 0.03254, 0.03267", \
-            "0.03935, 0.03901, 0.03886, 0.03901, 0.03924, 0.03933" \
+            "0.02795, 0.02879, 0.02914, 0.02938, 0.02942, 0.02934", \
+            "0.02766, 0.02786, 0.02827, 0.02847, 0.02846, 0.02845", \
+            "0.02784, 0.02793, 0.02827, 0.02866, 0.02897, 0.029", \
+            "0.03202, 0.0319, 0.03198, 0.03226, 0.03253, 0.03265", \
+            "0.03932, 0.039, 0.03885, 0.039, 0.03924, 0.0394" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0226, 0.02372, 0.02422, 0.02435, 0.02418, 0.02407", \
-            "0.02271, 0.02325, 0.02333, 0.02363, 0.02318, 0.02398", \
-            "0.02289, 0.02313, 0.02351, 0.02381, 0.02408, 0.02418", \
-            "0.02532, 0.02542, 0.02577, 0.02607, 0.02628, 0.02638", \
-            "0.0293, 0.0294, 0.02965, 0.02996, 0.03014, 0.03025" \
+            "0.02222, 0.02372, 0.02401, 0.02435, 0.0241, 0.02407", \
+            "0.02283, 0.02303, 0.02344, 0.02363, 0.02389, 0.02398", \
+            "0.02295, 0.02312, 0.02351, 0.0238, 0.0241, 0.02418", \
+            "0.02531, 0.02544, 0.02575, 0.02607, 0.02628, 0.02638", \
+            "0.02929, 0.02939, 0.02965, 0.02996, 0.03015, 0.03026" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01264, 0.01413, 0.0145, 0.01481, 0.01494, 0.01494", \
-            "0.01305, 0.01332, 0.01367, 0.01396, 0.01412, 0.01417", \
-            "0.01301, 0.01318, 0.0136, 0.01393, 0.01415, 0.01421", \
+            "0.01242, 0.01413, 0.01449, 0.01481, 0.01494, 0.01494", \
+            "0.01308, 0.01326, 0.01367, 0.01396, 0.01412, 0.01417", \
+            "0.013, 0.01317, 0.0136, 0.01393, 0.01414, 0.01421", \
             "0.01523, 0.01537, 0.01573, 0.01605, 0.01622, 0.0163", \
-            "0.01915, 0.01924, 0.01956, 0.0199, 0.0201, 0.02019" \
+            "0.01915, 0.01924, 0.01956, 0.01989, 0.02011, 0.0202" \
           );
         }
       }
@@ -447,10 +447,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01491, 0.0156, 0.01606, 0.01627, 0.01617, 0.01613", \
-            "0.01453, 0.0149, 0.01507, 0.01539, 0.01513, 0.01555", \
-            "0.01461, 0.01478, 0.0151, 0.01543, 0.01566, 0.01576", \
-            "0.0178, 0.01781, 0.018, 0.01825, 0.01846, 0.01858", \
+            "0.01474, 0.0156, 0.01594, 0.01627, 0.01613, 0.01613", \
+            "0.01459, 0.01478, 0.01516, 0.01539, 0.01548, 0.01555", \
+            "0.01464, 0.01478, 0.0151, 0.01542, 0.01567, 0.01576", \
+            "0.0178, 0.01782, 0.01799, 0.01825, 0.01845, 0.01858", \
             "0.02339, 0.0233, 0.02335, 0.02354, 0.02371, 0.02384" \
           );
         }
@@ -458,11 +458,11 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02039, 0.02146, 0.02187, 0.0221, 0.02225, 0.02217", \
-            "0.02035, 0.02058, 0.02096, 0.02122, 0.0212, 0.02133", \
-            "0.02043, 0.02055, 0.02094, 0.02129, 0.02156, 0.02163", \
-            "0.02362, 0.02365, 0.02386, 0.02415, 0.02438, 0.02448", \
-            "0.02925, 0.02913, 0.02921, 0.02945, 0.02967, 0.02976" \
+            "0.02018, 0.02146, 0.02182, 0.0221, 0.02218, 0.02214", \
+            "0.02037, 0.02056, 0.02097, 0.02122, 0.02129, 0.02131", \
+            "0.02042, 0.02055, 0.02093, 0.02129, 0.02156, 0.02161", \
+            "0.02363, 0.02363, 0.02385, 0.02415, 0.02437, 0.02448", \
+            "0.02924, 0.02912, 0.02921, 0.02945, 0.02967, 0.0298" \
           );
         }
       }
@@ -494,7 +494,7 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
       fall_capacitance_range (0.002745, 0.004504);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00216");
+          values ("-0.002161");
         }
         fall_power (scalar) {
           values ("0.002323");

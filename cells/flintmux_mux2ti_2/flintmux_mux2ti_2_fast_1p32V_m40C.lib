@@ -345,9 +345,9 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01404, 0.0141, 0.0147, 0.01524, 0.0156, 0.01559", \
-            "0.01372, 0.01366, 0.01406, 0.01468, 0.01487, 0.01498", \
-            "0.01571, 0.01498, 0.01475, 0.01505, 0.0156, 0.01582", \
+            "0.01407, 0.0141, 0.01469, 0.01524, 0.0156, 0.01559", \
+            "0.01372, 0.01365, 0.01409, 0.01468, 0.01487, 0.01498", \
+            "0.0157, 0.01498, 0.01475, 0.01505, 0.0156, 0.01582", \
             "0.0266, 0.02432, 0.02229, 0.02153, 0.02149, 0.02161", \
             "0.04153, 0.03827, 0.03433, 0.03242, 0.03167, 0.03151" \
           );
@@ -356,11 +356,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02507, 0.02502, 0.02544, 0.02606, 0.02629, 0.02664", \
-            "0.02492, 0.02455, 0.02494, 0.02555, 0.02581, 0.02515", \
-            "0.02716, 0.02611, 0.02578, 0.02615, 0.02659, 0.02669", \
-            "0.03853, 0.03596, 0.03349, 0.03282, 0.03289, 0.03302", \
-            "0.05343, 0.05002, 0.04547, 0.04359, 0.04305, 0.043" \
+            "0.02496, 0.02502, 0.02547, 0.02605, 0.02625, 0.02591", \
+            "0.02491, 0.02455, 0.02494, 0.02554, 0.02562, 0.02552", \
+            "0.02716, 0.02612, 0.02578, 0.02615, 0.02658, 0.02659", \
+            "0.03854, 0.03596, 0.03349, 0.03282, 0.03289, 0.033", \
+            "0.05343, 0.05002, 0.04547, 0.04358, 0.04305, 0.04299" \
           );
         }
       }
@@ -370,8 +370,8 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01364, 0.01368, 0.01427, 0.01483, 0.01519, 0.01519", \
-            "0.01331, 0.01326, 0.01365, 0.01426, 0.01446, 0.01457", \
+            "0.01366, 0.01368, 0.01428, 0.01483, 0.01519, 0.01519", \
+            "0.01331, 0.01324, 0.01368, 0.01426, 0.01446, 0.01457", \
             "0.01529, 0.01457, 0.01433, 0.01463, 0.01517, 0.01539", \
             "0.02618, 0.0239, 0.02187, 0.0211, 0.02106, 0.02118", \
             "0.04111, 0.03784, 0.0339, 0.03199, 0.03124, 0.03107" \
@@ -381,11 +381,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02548, 0.02545, 0.0259, 0.02648, 0.02695, 0.02706", \
-            "0.02535, 0.02496, 0.02537, 0.02598, 0.02627, 0.02556", \
-            "0.02759, 0.02654, 0.02621, 0.02659, 0.02706, 0.02714", \
-            "0.03898, 0.0364, 0.03393, 0.03326, 0.03333, 0.03347", \
-            "0.05385, 0.05046, 0.04591, 0.04403, 0.0435, 0.04344" \
+            "0.02536, 0.02545, 0.0259, 0.02647, 0.02667, 0.02636", \
+            "0.02533, 0.02498, 0.02537, 0.02598, 0.02606, 0.02597", \
+            "0.02759, 0.02655, 0.02621, 0.02659, 0.02705, 0.02704", \
+            "0.03898, 0.0364, 0.03393, 0.03326, 0.03332, 0.03344", \
+            "0.05387, 0.05046, 0.04591, 0.04403, 0.0435, 0.04344" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01413, 0.01423, 0.01478, 0.01539, 0.01565, 0.0159", \
-            "0.01338, 0.01334, 0.01386, 0.01444, 0.0144, 0.0145", \
+            "0.01419, 0.01423, 0.0148, 0.01539, 0.01565, 0.0159", \
+            "0.01339, 0.01336, 0.01388, 0.01444, 0.0144, 0.0145", \
             "0.01591, 0.01543, 0.01542, 0.01584, 0.0164, 0.01661", \
-            "0.03364, 0.03185, 0.03047, 0.03008, 0.03017, 0.03036", \
-            "0.05968, 0.05689, 0.05401, 0.05274, 0.05239, 0.05239" \
+            "0.03364, 0.03184, 0.03047, 0.03008, 0.03017, 0.03036", \
+            "0.05968, 0.05689, 0.05402, 0.05274, 0.05239, 0.05239" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04102, 0.0409, 0.0414, 0.04185, 0.04295, 0.03919", \
-            "0.04048, 0.0401, 0.04061, 0.04128, 0.04163, 0.04044", \
-            "0.04343, 0.04261, 0.04251, 0.0431, 0.04344, 0.04357", \
-            "0.06168, 0.0596, 0.05799, 0.05776, 0.05801, 0.05823", \
-            "0.08775, 0.08478, 0.08154, 0.08041, 0.08027, 0.08039" \
+            "0.04082, 0.04089, 0.0413, 0.04185, 0.04207, 0.04141", \
+            "0.04045, 0.04013, 0.04059, 0.04127, 0.04117, 0.04116", \
+            "0.04343, 0.04262, 0.04254, 0.04308, 0.04345, 0.04345", \
+            "0.06167, 0.0596, 0.05798, 0.05774, 0.05802, 0.05821", \
+            "0.08772, 0.08478, 0.08152, 0.08041, 0.08027, 0.08039" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03413, 0.03455, 0.03444, 0.03557, 0.03822, 0.02802", \
-            "0.03408, 0.03404, 0.03462, 0.03523, 0.0371, 0.03742", \
-            "0.03556, 0.03546, 0.036, 0.03663, 0.03701, 0.03714", \
-            "0.04445, 0.04428, 0.04458, 0.04516, 0.04543, 0.04562", \
-            "0.05764, 0.05728, 0.05738, 0.05787, 0.05837, 0.05855" \
+            "0.0339, 0.03455, 0.03501, 0.03557, 0.0359, 0.03536", \
+            "0.03405, 0.03406, 0.03462, 0.03523, 0.03527, 0.03554", \
+            "0.03555, 0.03551, 0.03601, 0.03665, 0.03698, 0.03712", \
+            "0.04446, 0.04428, 0.04458, 0.04516, 0.04543, 0.04562", \
+            "0.05764, 0.05728, 0.05738, 0.05786, 0.05837, 0.05855" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02222, 0.02244, 0.02271, 0.02356, 0.0239, 0.02423", \
-            "0.02202, 0.02169, 0.02214, 0.02269, 0.02296, 0.02309", \
+            "0.02211, 0.02244, 0.02287, 0.02356, 0.0239, 0.02423", \
+            "0.022, 0.02168, 0.02217, 0.02269, 0.02296, 0.02309", \
             "0.02315, 0.0228, 0.02326, 0.0239, 0.02414, 0.02428", \
-            "0.03166, 0.03119, 0.03148, 0.0321, 0.03251, 0.03267", \
-            "0.04468, 0.04404, 0.04412, 0.04468, 0.04511, 0.04531" \
+            "0.03165, 0.03119, 0.03148, 0.0321, 0.03251, 0.03267", \
+            "0.04468, 0.04404, 0.04412, 0.04467, 0.04512, 0.0453" \
           );
         }
       }
@@ -447,9 +447,9 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02413, 0.02439, 0.02461, 0.02548, 0.02693, 0.02196", \
-            "0.02373, 0.02369, 0.02424, 0.02484, 0.02575, 0.02596", \
-            "0.02574, 0.02545, 0.02571, 0.02623, 0.0267, 0.02688", \
+            "0.02405, 0.02439, 0.0249, 0.02548, 0.02578, 0.02563", \
+            "0.02372, 0.02371, 0.02425, 0.02484, 0.02483, 0.02502", \
+            "0.02573, 0.02547, 0.02572, 0.02624, 0.02669, 0.02687", \
             "0.03905, 0.03806, 0.03752, 0.03762, 0.0378, 0.03799", \
             "0.05866, 0.05708, 0.0557, 0.0553, 0.05538, 0.05547" \
           );
@@ -458,11 +458,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03162, 0.03167, 0.03206, 0.03271, 0.03343, 0.03171", \
-            "0.03125, 0.03089, 0.03138, 0.03198, 0.03229, 0.03176", \
-            "0.03329, 0.03271, 0.03288, 0.0335, 0.03379, 0.03392", \
-            "0.04667, 0.0454, 0.04474, 0.04493, 0.04526, 0.04545", \
-            "0.06622, 0.06441, 0.06283, 0.06255, 0.06269, 0.06285" \
+            "0.03146, 0.03167, 0.03209, 0.03271, 0.03298, 0.03282", \
+            "0.03123, 0.03091, 0.03138, 0.03198, 0.03206, 0.03212", \
+            "0.03329, 0.03271, 0.0329, 0.03349, 0.03379, 0.03387", \
+            "0.04666, 0.04539, 0.04473, 0.04492, 0.04526, 0.04544", \
+            "0.0662, 0.06441, 0.06282, 0.06254, 0.0627, 0.06285" \
           );
         }
       }
@@ -480,7 +480,7 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           values ("-0.00189");
         }
         fall_power (scalar) {
-          values ("0.002114");
+          values ("0.002113");
         }
       }
     }
@@ -497,7 +497,7 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           values ("-0.002682");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002899");
         }
       }
     }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008914, 0.009161, 0.009627, 0.01002, 0.01022, 0.01028", \
-            "0.008743, 0.008946, 0.009423, 0.009769, 0.00993, 0.009987", \
-            "0.008548, 0.008673, 0.00903, 0.009393, 0.00964, 0.009747", \
-            "0.009487, 0.009291, 0.009332, 0.009592, 0.009879, 0.01006", \
-            "0.0114, 0.01085, 0.01058, 0.01067, 0.01089, 0.01108" \
+            "0.008922, 0.009161, 0.009626, 0.01002, 0.01022, 0.01028", \
+            "0.008741, 0.008945, 0.009423, 0.009769, 0.009929, 0.009986", \
+            "0.008547, 0.008673, 0.009029, 0.009393, 0.00964, 0.009747", \
+            "0.009486, 0.00929, 0.009331, 0.009592, 0.009879, 0.01006", \
+            "0.0114, 0.01085, 0.01058, 0.01066, 0.01089, 0.01108" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01521, 0.01586, 0.0163, 0.01674, 0.01683, 0.01682", \
-            "0.01536, 0.01555, 0.01606, 0.0165, 0.01649, 0.01662", \
-            "0.01525, 0.01535, 0.01574, 0.01614, 0.01639, 0.01644", \
-            "0.0164, 0.01609, 0.01608, 0.01637, 0.01668, 0.01679", \
-            "0.01841, 0.01771, 0.01731, 0.01739, 0.01764, 0.01782" \
+            "0.01511, 0.01587, 0.0163, 0.01672, 0.01676, 0.01676", \
+            "0.01534, 0.01555, 0.01606, 0.01644, 0.01659, 0.01658", \
+            "0.01525, 0.01535, 0.01574, 0.01615, 0.01637, 0.01639", \
+            "0.0164, 0.01609, 0.01608, 0.01637, 0.01667, 0.01679", \
+            "0.0184, 0.01771, 0.01731, 0.01739, 0.01764, 0.01782" \
           );
         }
       }
@@ -370,10 +370,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008668, 0.008895, 0.009368, 0.00976, 0.009949, 0.01", \
-            "0.008484, 0.008688, 0.009162, 0.009507, 0.009659, 0.009712", \
-            "0.00829, 0.008414, 0.008765, 0.009123, 0.009363, 0.009466", \
-            "0.009224, 0.009026, 0.009065, 0.00932, 0.0096, 0.009777", \
+            "0.008675, 0.008895, 0.009368, 0.00976, 0.009949, 0.01", \
+            "0.008486, 0.008688, 0.009162, 0.009506, 0.009659, 0.009711", \
+            "0.008289, 0.008413, 0.008765, 0.009123, 0.009363, 0.009465", \
+            "0.009224, 0.009026, 0.009065, 0.00932, 0.0096, 0.009776", \
             "0.01113, 0.01058, 0.01031, 0.01039, 0.01061, 0.01079" \
           );
         }
@@ -381,11 +381,11 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01545, 0.01616, 0.0166, 0.01702, 0.01713, 0.0171", \
-            "0.01563, 0.01582, 0.01634, 0.01677, 0.0168, 0.01691", \
-            "0.01554, 0.01562, 0.01602, 0.01643, 0.01668, 0.01673", \
-            "0.01668, 0.01637, 0.01636, 0.01666, 0.01697, 0.0171", \
-            "0.01869, 0.018, 0.0176, 0.01768, 0.01793, 0.0181" \
+            "0.01535, 0.01615, 0.0166, 0.017, 0.01704, 0.01705", \
+            "0.0156, 0.01582, 0.01633, 0.01672, 0.01688, 0.01686", \
+            "0.01552, 0.01562, 0.01601, 0.01644, 0.01666, 0.01668", \
+            "0.01668, 0.01637, 0.01636, 0.01666, 0.01696, 0.01709", \
+            "0.01869, 0.018, 0.0176, 0.01768, 0.01794, 0.01811" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.009472, 0.009708, 0.01017, 0.01059, 0.01075, 0.01082", \
-            "0.00883, 0.009015, 0.00949, 0.00972, 0.009881, 0.009944", \
-            "0.00846, 0.008607, 0.00899, 0.009423, 0.009651, 0.009744", \
-            "0.009668, 0.009586, 0.00972, 0.01003, 0.01033, 0.0105", \
-            "0.01249, 0.01214, 0.012, 0.0122, 0.01245, 0.01265" \
+            "0.00948, 0.009708, 0.01017, 0.01059, 0.01075, 0.01081", \
+            "0.008816, 0.009014, 0.009489, 0.00972, 0.009881, 0.009943", \
+            "0.008459, 0.008607, 0.00899, 0.009423, 0.00965, 0.009744", \
+            "0.009666, 0.009584, 0.009719, 0.01003, 0.01033, 0.0105", \
+            "0.01249, 0.01214, 0.01203, 0.0122, 0.01246, 0.01265" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02569, 0.02627, 0.02666, 0.02701, 0.02554, 0.02714", \
-            "0.0254, 0.02549, 0.02603, 0.0261, 0.02682, 0.0265", \
-            "0.02516, 0.02528, 0.02572, 0.02618, 0.02642, 0.0265", \
-            "0.02646, 0.0263, 0.02644, 0.02682, 0.02715, 0.02724", \
-            "0.02933, 0.02886, 0.02872, 0.02891, 0.02922, 0.02942" \
+            "0.02561, 0.02634, 0.02666, 0.02702, 0.0271, 0.02708", \
+            "0.02535, 0.02554, 0.02603, 0.02627, 0.0265, 0.02645", \
+            "0.02515, 0.02527, 0.02571, 0.02619, 0.0264, 0.02645", \
+            "0.02647, 0.0263, 0.02643, 0.02682, 0.02715, 0.02727", \
+            "0.02932, 0.02885, 0.02869, 0.0289, 0.02921, 0.02941" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0214, 0.02228, 0.02276, 0.02327, 0.02368, 0.02329", \
-            "0.02165, 0.02182, 0.02233, 0.02356, 0.02289, 0.023", \
-            "0.02151, 0.02171, 0.02216, 0.02246, 0.02278, 0.02291", \
-            "0.02218, 0.02233, 0.02274, 0.02317, 0.02341, 0.02351", \
-            "0.02358, 0.02369, 0.02405, 0.02445, 0.02471, 0.02478" \
+            "0.02119, 0.02243, 0.02276, 0.02312, 0.02317, 0.02328", \
+            "0.02162, 0.02185, 0.02233, 0.02264, 0.0229, 0.023", \
+            "0.02149, 0.0217, 0.02217, 0.02257, 0.02277, 0.02291", \
+            "0.02217, 0.02233, 0.02274, 0.02317, 0.02341, 0.02351", \
+            "0.02357, 0.02369, 0.02405, 0.02445, 0.02471, 0.02483" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0135, 0.01466, 0.01509, 0.01551, 0.01588, 0.01595", \
-            "0.01386, 0.01404, 0.01456, 0.01487, 0.01508, 0.01516", \
-            "0.01358, 0.01371, 0.01422, 0.01458, 0.01479, 0.01488", \
+            "0.01333, 0.01465, 0.01509, 0.01551, 0.01588, 0.01595", \
+            "0.01384, 0.01403, 0.01456, 0.01487, 0.01508, 0.01516", \
+            "0.01357, 0.01371, 0.01422, 0.01458, 0.01479, 0.01488", \
             "0.01423, 0.01433, 0.01477, 0.0152, 0.01543, 0.01553", \
-            "0.01566, 0.01574, 0.01613, 0.01656, 0.01681, 0.01692" \
+            "0.01567, 0.01574, 0.01613, 0.01656, 0.01681, 0.01691" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01544, 0.016, 0.01647, 0.01693, 0.01721, 0.01705", \
-            "0.01524, 0.01542, 0.01591, 0.01664, 0.01639, 0.01647", \
-            "0.01498, 0.01516, 0.01557, 0.01594, 0.01621, 0.01633", \
+            "0.01534, 0.01607, 0.01646, 0.01685, 0.01696, 0.01705", \
+            "0.01522, 0.01543, 0.01591, 0.01618, 0.01639, 0.01647", \
+            "0.01498, 0.01516, 0.01558, 0.016, 0.01621, 0.01633", \
             "0.01592, 0.01596, 0.01623, 0.0166, 0.01687, 0.017", \
-            "0.01804, 0.01791, 0.01803, 0.01833, 0.01858, 0.01872" \
+            "0.01803, 0.01791, 0.01804, 0.01832, 0.01858, 0.01874" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0196, 0.02046, 0.02088, 0.02126, 0.02071, 0.02155", \
-            "0.01963, 0.01976, 0.0203, 0.02048, 0.02095, 0.02083", \
-            "0.01937, 0.01949, 0.01997, 0.02038, 0.02061, 0.02069", \
-            "0.02034, 0.02032, 0.02061, 0.02101, 0.02129, 0.02139", \
-            "0.0225, 0.0223, 0.02242, 0.02273, 0.02301, 0.02317" \
+            "0.01947, 0.0205, 0.02088, 0.02127, 0.02149, 0.02152", \
+            "0.0196, 0.01978, 0.0203, 0.02057, 0.02079, 0.02081", \
+            "0.01936, 0.01949, 0.01996, 0.02039, 0.0206, 0.02067", \
+            "0.02035, 0.02031, 0.0206, 0.02101, 0.02129, 0.0214", \
+            "0.02249, 0.0223, 0.02241, 0.02273, 0.02301, 0.02316" \
           );
         }
       }
@@ -494,7 +494,7 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
       fall_capacitance_range (0.002671, 0.004344);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001706");
+          values ("-0.001707");
         }
         fall_power (scalar) {
           values ("0.001834");

@@ -345,10 +345,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01101, 0.01137, 0.01197, 0.01247, 0.01273, 0.01276", \
+            "0.011, 0.01137, 0.01196, 0.01247, 0.01273, 0.01276", \
             "0.01081, 0.01101, 0.01156, 0.01204, 0.01222, 0.01231", \
-            "0.01093, 0.0109, 0.01119, 0.0117, 0.01203, 0.01221", \
-            "0.01408, 0.01332, 0.01295, 0.01306, 0.01334, 0.01358", \
+            "0.01093, 0.0109, 0.01119, 0.0117, 0.01203, 0.0122", \
+            "0.01408, 0.01331, 0.01295, 0.01306, 0.01334, 0.01358", \
             "0.01905, 0.01757, 0.01651, 0.01623, 0.01634, 0.01653" \
           );
         }
@@ -356,11 +356,11 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01707, 0.01997, 0.02047, 0.02101, 0.02115, 0.02103", \
-            "0.01942, 0.01952, 0.02009, 0.0206, 0.02079, 0.02073", \
-            "0.01967, 0.01954, 0.01984, 0.02035, 0.02065, 0.02071", \
-            "0.02328, 0.02225, 0.02173, 0.02188, 0.02221, 0.0224", \
-            "0.02836, 0.02667, 0.02531, 0.02503, 0.02519, 0.02538" \
+            "0.01666, 0.01997, 0.0205, 0.021, 0.02109, 0.02094", \
+            "0.01939, 0.01951, 0.02008, 0.0206, 0.02073, 0.02066", \
+            "0.01967, 0.01954, 0.01984, 0.02035, 0.02063, 0.02064", \
+            "0.02327, 0.02225, 0.02173, 0.02188, 0.0222, 0.02236", \
+            "0.02836, 0.02666, 0.02531, 0.02502, 0.02519, 0.02538" \
           );
         }
       }
@@ -370,21 +370,21 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01071, 0.01104, 0.01166, 0.01214, 0.01239, 0.01243", \
-            "0.01048, 0.01069, 0.01123, 0.0117, 0.01188, 0.01196", \
+            "0.01071, 0.01104, 0.01164, 0.01214, 0.01239, 0.01243", \
+            "0.01049, 0.01068, 0.01123, 0.0117, 0.01188, 0.01196", \
             "0.0106, 0.01057, 0.01086, 0.01136, 0.01169, 0.01186", \
             "0.01375, 0.01298, 0.01261, 0.01272, 0.013, 0.01323", \
-            "0.01871, 0.01723, 0.01617, 0.01588, 0.016, 0.01618" \
+            "0.01871, 0.01723, 0.01617, 0.01588, 0.01599, 0.01618" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01727, 0.0203, 0.02077, 0.02135, 0.02151, 0.02137", \
-            "0.01976, 0.01986, 0.02044, 0.02095, 0.02113, 0.0211", \
-            "0.02002, 0.01989, 0.02019, 0.02071, 0.021, 0.02106", \
-            "0.02362, 0.0226, 0.02208, 0.02223, 0.02256, 0.02276", \
+            "0.01685, 0.0203, 0.02084, 0.02135, 0.02144, 0.02128", \
+            "0.01973, 0.01985, 0.02043, 0.02095, 0.02108, 0.02102", \
+            "0.02002, 0.01989, 0.02019, 0.02071, 0.02098, 0.02099", \
+            "0.02363, 0.0226, 0.02208, 0.02223, 0.02256, 0.02272", \
             "0.02872, 0.02702, 0.02566, 0.02538, 0.02555, 0.02574" \
           );
         }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01142, 0.01176, 0.01233, 0.01292, 0.01284, 0.01305", \
-            "0.01065, 0.01088, 0.01141, 0.01192, 0.01194, 0.01203", \
+            "0.01144, 0.01176, 0.01234, 0.01292, 0.01284, 0.01305", \
+            "0.01066, 0.01085, 0.0114, 0.01192, 0.01194, 0.01203", \
             "0.01073, 0.01078, 0.01114, 0.01166, 0.01195, 0.01211", \
-            "0.01524, 0.01475, 0.0146, 0.01482, 0.01514, 0.01538", \
-            "0.02325, 0.02216, 0.0215, 0.02142, 0.02161, 0.02183" \
+            "0.01523, 0.01475, 0.0146, 0.01482, 0.01514, 0.01538", \
+            "0.02325, 0.02216, 0.02149, 0.02141, 0.02161, 0.02183" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03023, 0.03296, 0.03342, 0.034, 0.03323, 0.03355", \
-            "0.03195, 0.03201, 0.0326, 0.03305, 0.0334, 0.03315", \
-            "0.03219, 0.03213, 0.03253, 0.03315, 0.03354, 0.03358", \
-            "0.03705, 0.03639, 0.03617, 0.0365, 0.03689, 0.03709", \
-            "0.04525, 0.04396, 0.04314, 0.04313, 0.04343, 0.04368" \
+            "0.02974, 0.03295, 0.0334, 0.03399, 0.03399, 0.03346", \
+            "0.03191, 0.03202, 0.0326, 0.03304, 0.03318, 0.03307", \
+            "0.03221, 0.03214, 0.03253, 0.03314, 0.03349, 0.03351", \
+            "0.03707, 0.03637, 0.03617, 0.03649, 0.03689, 0.03706", \
+            "0.04524, 0.04395, 0.04314, 0.04313, 0.04343, 0.04367" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02387, 0.02798, 0.0284, 0.02886, 0.0305, 0.02895", \
-            "0.02715, 0.02684, 0.0278, 0.02825, 0.03068, 0.02864", \
-            "0.02712, 0.02742, 0.02796, 0.02852, 0.02889, 0.029", \
-            "0.02963, 0.02975, 0.03021, 0.03072, 0.03108, 0.03123", \
-            "0.03365, 0.03371, 0.03407, 0.03456, 0.03491, 0.0351" \
+            "0.02292, 0.02795, 0.0284, 0.02886, 0.02887, 0.02895", \
+            "0.02703, 0.02726, 0.02785, 0.02825, 0.02851, 0.02864", \
+            "0.02722, 0.02741, 0.02796, 0.02853, 0.02889, 0.02899", \
+            "0.02963, 0.02975, 0.03021, 0.03073, 0.03108, 0.03122", \
+            "0.03366, 0.03371, 0.03407, 0.03456, 0.03491, 0.0351" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01263, 0.01821, 0.01873, 0.0193, 0.01948, 0.01958", \
-            "0.01721, 0.01731, 0.01792, 0.01842, 0.01874, 0.01885", \
-            "0.01728, 0.01733, 0.01788, 0.01847, 0.01879, 0.0189", \
-            "0.01953, 0.01953, 0.02002, 0.02057, 0.02087, 0.02101", \
-            "0.02349, 0.02342, 0.02383, 0.02437, 0.02471, 0.02486" \
+            "0.01201, 0.01821, 0.01873, 0.0193, 0.01948, 0.01958", \
+            "0.01728, 0.01737, 0.01792, 0.01842, 0.01874, 0.01885", \
+            "0.01727, 0.01732, 0.01788, 0.01847, 0.01879, 0.0189", \
+            "0.01952, 0.01953, 0.02002, 0.02057, 0.02087, 0.02101", \
+            "0.02348, 0.02343, 0.02383, 0.02437, 0.02471, 0.02486" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01764, 0.01987, 0.02036, 0.02089, 0.02167, 0.021", \
-            "0.0189, 0.01886, 0.0196, 0.02008, 0.02131, 0.02033", \
-            "0.01892, 0.0191, 0.01955, 0.02009, 0.02042, 0.02055", \
-            "0.02243, 0.02225, 0.0224, 0.02277, 0.02311, 0.02331", \
-            "0.02845, 0.02794, 0.02779, 0.02799, 0.02826, 0.02846" \
+            "0.01718, 0.01986, 0.02037, 0.02089, 0.02085, 0.021", \
+            "0.01884, 0.01905, 0.01963, 0.02008, 0.02023, 0.02033", \
+            "0.01898, 0.01909, 0.01955, 0.02009, 0.02042, 0.02055", \
+            "0.02243, 0.02225, 0.0224, 0.02277, 0.02311, 0.0233", \
+            "0.02846, 0.02793, 0.02778, 0.02799, 0.02826, 0.02846" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02143, 0.02559, 0.02607, 0.02665, 0.02636, 0.02656", \
-            "0.02458, 0.02466, 0.02526, 0.02573, 0.02607, 0.026", \
-            "0.02474, 0.02473, 0.02521, 0.02581, 0.02616, 0.02624", \
-            "0.02829, 0.02796, 0.0281, 0.02854, 0.02888, 0.02905", \
-            "0.03437, 0.03369, 0.03348, 0.03375, 0.03407, 0.03427" \
+            "0.02088, 0.02558, 0.02607, 0.02665, 0.02673, 0.02652", \
+            "0.02459, 0.02469, 0.02526, 0.02573, 0.02596, 0.02596", \
+            "0.02474, 0.02473, 0.02521, 0.0258, 0.02614, 0.0262", \
+            "0.0283, 0.02795, 0.0281, 0.02853, 0.02888, 0.02903", \
+            "0.03436, 0.03369, 0.03348, 0.03375, 0.03407, 0.03427" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02794, 0.02699, 0.02716, 0.02801, 0.02871, 0.02883", \
-            "0.02799, 0.0266, 0.02656, 0.0275, 0.02791, 0.02816", \
+            "0.02787, 0.02699, 0.02714, 0.02801, 0.02871, 0.02883", \
+            "0.02799, 0.02661, 0.02665, 0.0275, 0.02791, 0.02816", \
             "0.03142, 0.02884, 0.02748, 0.02764, 0.02824, 0.0286", \
             "0.04985, 0.04358, 0.03716, 0.0346, 0.03394, 0.03393", \
-            "0.07219, 0.06401, 0.05245, 0.04688, 0.04446, 0.04369" \
+            "0.07219, 0.06401, 0.05245, 0.04687, 0.04446, 0.04369" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03677, 0.03853, 0.03756, 0.03834, 0.03868, 0.03823", \
-            "0.04072, 0.03802, 0.03711, 0.03785, 0.03828, 0.03828", \
-            "0.04371, 0.04017, 0.03799, 0.03813, 0.03865, 0.03874", \
-            "0.06322, 0.0564, 0.04811, 0.04531, 0.04479, 0.04478", \
-            "0.08537, 0.07708, 0.06358, 0.05733, 0.05522, 0.05465" \
+            "0.03606, 0.03853, 0.03756, 0.03834, 0.03866, 0.03815", \
+            "0.04068, 0.03798, 0.0371, 0.03784, 0.03821, 0.03795", \
+            "0.0437, 0.04016, 0.03799, 0.03812, 0.03861, 0.03855", \
+            "0.06321, 0.0564, 0.04811, 0.04531, 0.04479, 0.04474", \
+            "0.08537, 0.07707, 0.06358, 0.05733, 0.05521, 0.05465" \
           );
         }
       }
@@ -370,8 +370,8 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02757, 0.02658, 0.02675, 0.02761, 0.02831, 0.02844", \
-            "0.02759, 0.0262, 0.02618, 0.02709, 0.02751, 0.02776", \
+            "0.02751, 0.02658, 0.02674, 0.02761, 0.02831, 0.02844", \
+            "0.02758, 0.02621, 0.02625, 0.02709, 0.02751, 0.02776", \
             "0.03102, 0.02844, 0.02708, 0.02723, 0.02784, 0.02819", \
             "0.04944, 0.04317, 0.03675, 0.03419, 0.03352, 0.03351", \
             "0.07178, 0.0636, 0.05204, 0.04646, 0.04404, 0.04327" \
@@ -381,11 +381,11 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03706, 0.03895, 0.03798, 0.03872, 0.03907, 0.03874", \
-            "0.04116, 0.03842, 0.03753, 0.03826, 0.03869, 0.03867", \
-            "0.04412, 0.04058, 0.0384, 0.03855, 0.03906, 0.03916", \
-            "0.06363, 0.05682, 0.04853, 0.04574, 0.04521, 0.04521", \
-            "0.0858, 0.0775, 0.06401, 0.05776, 0.05565, 0.05508" \
+            "0.03633, 0.03895, 0.03797, 0.03872, 0.03904, 0.03864", \
+            "0.04109, 0.03839, 0.03752, 0.03826, 0.03864, 0.0384", \
+            "0.04412, 0.04057, 0.0384, 0.03854, 0.03902, 0.03897", \
+            "0.06363, 0.05682, 0.04853, 0.04573, 0.04521, 0.04517", \
+            "0.0858, 0.0775, 0.06401, 0.05776, 0.05564, 0.05508" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02796, 0.02704, 0.0269, 0.02806, 0.02868, 0.02923", \
-            "0.02761, 0.02624, 0.02626, 0.02728, 0.02738, 0.02763", \
+            "0.02794, 0.02704, 0.02714, 0.02806, 0.02868, 0.02922", \
+            "0.02758, 0.02623, 0.02637, 0.02728, 0.02738, 0.02763", \
             "0.03112, 0.02893, 0.02803, 0.02844, 0.02929, 0.02964", \
             "0.05435, 0.04904, 0.04438, 0.04275, 0.04246, 0.04266", \
-            "0.08658, 0.07921, 0.07031, 0.06637, 0.06486, 0.06451" \
+            "0.08658, 0.07921, 0.07031, 0.06636, 0.06486, 0.06451" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0528, 0.05425, 0.0528, 0.0541, 0.05504, 0.0507", \
-            "0.05618, 0.05352, 0.05266, 0.05353, 0.05379, 0.05379", \
-            "0.0599, 0.05645, 0.05466, 0.05506, 0.05563, 0.05572", \
-            "0.08345, 0.07756, 0.07144, 0.06978, 0.06976, 0.06999", \
-            "0.1153, 0.1078, 0.09736, 0.09323, 0.09208, 0.09193" \
+            "0.05199, 0.05425, 0.05325, 0.05409, 0.05408, 0.05398", \
+            "0.05616, 0.05346, 0.05269, 0.05353, 0.05374, 0.0536", \
+            "0.05989, 0.0565, 0.05468, 0.05509, 0.05559, 0.05552", \
+            "0.08346, 0.07756, 0.07143, 0.06976, 0.06975, 0.06994", \
+            "0.1153, 0.1078, 0.09735, 0.09322, 0.09207, 0.09193" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04339, 0.0473, 0.04579, 0.04804, 0.04907, 0.05742", \
-            "0.04806, 0.04684, 0.047, 0.04789, 0.04795, 0.04975", \
-            "0.04973, 0.04836, 0.04842, 0.04937, 0.04972, 0.05006", \
-            "0.05882, 0.05723, 0.05705, 0.05782, 0.05858, 0.05887", \
-            "0.07236, 0.07046, 0.06984, 0.07045, 0.07115, 0.07166" \
+            "0.04213, 0.0473, 0.04724, 0.04804, 0.04862, 0.04838", \
+            "0.04804, 0.04677, 0.04696, 0.04789, 0.04821, 0.04867", \
+            "0.04972, 0.04836, 0.04845, 0.04935, 0.04973, 0.05003", \
+            "0.05881, 0.05725, 0.05704, 0.05781, 0.05858, 0.05887", \
+            "0.07237, 0.07047, 0.06987, 0.07045, 0.07116, 0.07165" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03169, 0.03566, 0.03433, 0.0356, 0.03618, 0.03665", \
-            "0.03766, 0.03493, 0.03416, 0.03485, 0.03538, 0.03562", \
-            "0.03893, 0.03613, 0.03527, 0.03605, 0.03643, 0.0367", \
-            "0.04748, 0.04458, 0.0435, 0.04422, 0.04486, 0.04517", \
-            "0.0607, 0.05758, 0.05616, 0.05673, 0.05741, 0.05776" \
+            "0.03082, 0.03566, 0.03473, 0.0356, 0.03618, 0.03665", \
+            "0.03762, 0.03494, 0.03417, 0.03485, 0.03538, 0.03562", \
+            "0.03893, 0.03612, 0.03526, 0.03605, 0.03643, 0.0367", \
+            "0.04748, 0.04457, 0.0435, 0.04422, 0.04486, 0.04517", \
+            "0.0607, 0.05758, 0.05616, 0.05672, 0.05742, 0.05776" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03567, 0.03717, 0.03634, 0.03805, 0.03887, 0.04332", \
-            "0.03783, 0.03654, 0.03663, 0.03759, 0.03766, 0.03869", \
-            "0.04043, 0.03865, 0.03823, 0.03891, 0.03951, 0.03985", \
-            "0.05658, 0.05314, 0.05072, 0.05028, 0.05052, 0.05077", \
-            "0.07947, 0.07483, 0.07007, 0.06841, 0.06801, 0.06808" \
+            "0.03503, 0.03717, 0.03719, 0.03805, 0.03865, 0.0388", \
+            "0.03781, 0.0365, 0.03666, 0.03758, 0.03779, 0.03815", \
+            "0.04042, 0.03864, 0.03824, 0.0389, 0.03951, 0.03983", \
+            "0.05658, 0.05314, 0.05071, 0.05028, 0.05052, 0.05077", \
+            "0.07947, 0.07484, 0.07009, 0.06841, 0.06801, 0.06808" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04224, 0.04496, 0.04357, 0.04485, 0.04561, 0.04368", \
-            "0.04692, 0.04423, 0.04341, 0.04419, 0.04459, 0.0447", \
-            "0.04942, 0.04629, 0.04496, 0.04556, 0.04603, 0.04621", \
-            "0.06547, 0.06107, 0.05747, 0.057, 0.05731, 0.05758", \
-            "0.08801, 0.0827, 0.07676, 0.07498, 0.07474, 0.07485" \
+            "0.0414, 0.04495, 0.04399, 0.04485, 0.04513, 0.04532", \
+            "0.04689, 0.0442, 0.04343, 0.04419, 0.04456, 0.04461", \
+            "0.04941, 0.04631, 0.04497, 0.04557, 0.04601, 0.04611", \
+            "0.06547, 0.06107, 0.05746, 0.05699, 0.05731, 0.05756", \
+            "0.088, 0.08269, 0.07675, 0.07497, 0.07474, 0.07484" \
           );
         }
       }
@@ -494,7 +494,7 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
       fall_capacitance_range (0.002834, 0.004676);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002682");
+          values ("-0.002683");
         }
         fall_power (scalar) {
           values ("0.0029");

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01606, 0.01658, 0.01723, 0.01795, 0.01833, 0.01848", \
+            "0.01598, 0.01658, 0.01723, 0.01795, 0.01833, 0.01848", \
             "0.01637, 0.01643, 0.01706, 0.01774, 0.01811, 0.01825", \
-            "0.01618, 0.01619, 0.01668, 0.01734, 0.0178, 0.018", \
+            "0.01617, 0.01619, 0.01668, 0.01734, 0.0178, 0.018", \
             "0.0179, 0.01711, 0.0169, 0.01723, 0.0177, 0.01803", \
-            "0.02116, 0.01935, 0.01832, 0.01823, 0.01853, 0.01884" \
+            "0.02116, 0.01934, 0.01832, 0.01823, 0.01853, 0.01884" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01813, 0.02318, 0.0236, 0.02434, 0.02459, 0.02463", \
-            "0.02304, 0.02288, 0.02341, 0.02415, 0.02449, 0.0245", \
-            "0.02304, 0.02272, 0.0231, 0.02381, 0.02423, 0.02429", \
-            "0.02505, 0.02389, 0.02341, 0.02374, 0.02424, 0.02445", \
-            "0.02864, 0.02648, 0.02494, 0.02473, 0.02505, 0.02531" \
+            "0.01758, 0.0232, 0.0236, 0.02432, 0.02451, 0.02453", \
+            "0.02298, 0.02285, 0.0234, 0.02413, 0.02444, 0.02441", \
+            "0.023, 0.02271, 0.0231, 0.02379, 0.0242, 0.02422", \
+            "0.02504, 0.02389, 0.02341, 0.02374, 0.02422, 0.02442", \
+            "0.02863, 0.02648, 0.02494, 0.02473, 0.02504, 0.02532" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01585, 0.01632, 0.01698, 0.0177, 0.01808, 0.01822", \
+            "0.01577, 0.01632, 0.01698, 0.0177, 0.01808, 0.01822", \
             "0.01612, 0.01618, 0.01681, 0.01749, 0.01785, 0.01798", \
             "0.01592, 0.01594, 0.01643, 0.01708, 0.01753, 0.01773", \
-            "0.01765, 0.01685, 0.01665, 0.01697, 0.01744, 0.01775", \
-            "0.0209, 0.01909, 0.01806, 0.01797, 0.01826, 0.01858" \
+            "0.01765, 0.01685, 0.01665, 0.01697, 0.01743, 0.01775", \
+            "0.0209, 0.01908, 0.01806, 0.01797, 0.01827, 0.01857" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01825, 0.02351, 0.02385, 0.02466, 0.02502, 0.02496", \
-            "0.0233, 0.02314, 0.02367, 0.0244, 0.02478, 0.02478", \
-            "0.0233, 0.02299, 0.02337, 0.02407, 0.0245, 0.02455", \
-            "0.02532, 0.02416, 0.02368, 0.02402, 0.02452, 0.02474", \
-            "0.02891, 0.02676, 0.02522, 0.02501, 0.02532, 0.02562" \
+            "0.0177, 0.02347, 0.02385, 0.02461, 0.02483, 0.02486", \
+            "0.02323, 0.02311, 0.02366, 0.02438, 0.02473, 0.02469", \
+            "0.02326, 0.02297, 0.02337, 0.02406, 0.02447, 0.0245", \
+            "0.02532, 0.02416, 0.02368, 0.02402, 0.0245, 0.0247", \
+            "0.02891, 0.02675, 0.02522, 0.02501, 0.02533, 0.0256" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01664, 0.01711, 0.01775, 0.0185, 0.01887, 0.01901", \
+            "0.01657, 0.01711, 0.01775, 0.0185, 0.01887, 0.01901", \
             "0.0164, 0.01646, 0.017, 0.01764, 0.01802, 0.01816", \
-            "0.01606, 0.0161, 0.01662, 0.01737, 0.01781, 0.01801", \
-            "0.0178, 0.01729, 0.01729, 0.01774, 0.01824, 0.01856", \
-            "0.02157, 0.02028, 0.01968, 0.01979, 0.02017, 0.0205" \
+            "0.01606, 0.01609, 0.01662, 0.01737, 0.01781, 0.01801", \
+            "0.0178, 0.01729, 0.01729, 0.01774, 0.01824, 0.01855", \
+            "0.02157, 0.02028, 0.01968, 0.01979, 0.02018, 0.0205" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02867, 0.03351, 0.03403, 0.0344, 0.03401, 0.0352", \
-            "0.03298, 0.03284, 0.03335, 0.0338, 0.03393, 0.0344", \
-            "0.03293, 0.03261, 0.03305, 0.03379, 0.03426, 0.03436", \
-            "0.03485, 0.03396, 0.03375, 0.03424, 0.03479, 0.03501", \
-            "0.03875, 0.0371, 0.03613, 0.03622, 0.03667, 0.03695" \
+            "0.02811, 0.03358, 0.03403, 0.03457, 0.03485, 0.0351", \
+            "0.03296, 0.03282, 0.03334, 0.03395, 0.03426, 0.03431", \
+            "0.0329, 0.0326, 0.03306, 0.0338, 0.03423, 0.03427", \
+            "0.03485, 0.03395, 0.03375, 0.03424, 0.03478, 0.03498", \
+            "0.03874, 0.03709, 0.03613, 0.03622, 0.03667, 0.03698" \
           );
         }
       }
@@ -422,21 +422,21 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02319, 0.02948, 0.03029, 0.03068, 0.03075, 0.03169", \
-            "0.02904, 0.02922, 0.02987, 0.0308, 0.03212, 0.03124", \
-            "0.02901, 0.02909, 0.02978, 0.03042, 0.03085, 0.03093", \
-            "0.02976, 0.0298, 0.03035, 0.03106, 0.03151, 0.03159", \
-            "0.0312, 0.03118, 0.03165, 0.03232, 0.03278, 0.03296" \
+            "0.0223, 0.02979, 0.03029, 0.03108, 0.03119, 0.03169", \
+            "0.02897, 0.02919, 0.02987, 0.03051, 0.03096, 0.03124", \
+            "0.02897, 0.02909, 0.02977, 0.03044, 0.03085, 0.03103", \
+            "0.02976, 0.02979, 0.03035, 0.03106, 0.03151, 0.03171", \
+            "0.03119, 0.03117, 0.03165, 0.03232, 0.03278, 0.03301" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01387, 0.02189, 0.02229, 0.02302, 0.0236, 0.02377", \
-            "0.02145, 0.02123, 0.02175, 0.02239, 0.02282, 0.023", \
-            "0.02131, 0.02099, 0.02147, 0.02216, 0.02259, 0.02277", \
-            "0.02203, 0.02165, 0.02206, 0.02278, 0.02323, 0.02343", \
+            "0.01327, 0.02189, 0.02229, 0.02302, 0.0236, 0.02377", \
+            "0.02139, 0.02121, 0.02175, 0.02239, 0.02282, 0.023", \
+            "0.02127, 0.02098, 0.02147, 0.02216, 0.02259, 0.02277", \
+            "0.02202, 0.02165, 0.02205, 0.02279, 0.02323, 0.02343", \
             "0.02347, 0.02307, 0.02341, 0.02412, 0.02459, 0.0248" \
           );
         }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01992, 0.0233, 0.02402, 0.02459, 0.02481, 0.02535", \
-            "0.02272, 0.02284, 0.02344, 0.02422, 0.02507, 0.0247", \
-            "0.02254, 0.02259, 0.0232, 0.0239, 0.02433, 0.02447", \
-            "0.02378, 0.02354, 0.02382, 0.0244, 0.02487, 0.02507", \
-            "0.02638, 0.02573, 0.02566, 0.02606, 0.02648, 0.02673" \
+            "0.01944, 0.02345, 0.02402, 0.02479, 0.02503, 0.02535", \
+            "0.02268, 0.02283, 0.02343, 0.02408, 0.02449, 0.0247", \
+            "0.02252, 0.02259, 0.02319, 0.02391, 0.02433, 0.02452", \
+            "0.02378, 0.02354, 0.02382, 0.0244, 0.02487, 0.02513", \
+            "0.02638, 0.02573, 0.02566, 0.02606, 0.02648, 0.02676" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02127, 0.0277, 0.02816, 0.02871, 0.0288, 0.02949", \
-            "0.02722, 0.02704, 0.02755, 0.02809, 0.02837, 0.0287", \
-            "0.02712, 0.0268, 0.02726, 0.02797, 0.02842, 0.02857", \
-            "0.02844, 0.0278, 0.0279, 0.02851, 0.02901, 0.02922", \
-            "0.03111, 0.03008, 0.02977, 0.03017, 0.03063, 0.03087" \
+            "0.02069, 0.02773, 0.02816, 0.02879, 0.02922, 0.02944", \
+            "0.02718, 0.02701, 0.02754, 0.02817, 0.02854, 0.02865", \
+            "0.02708, 0.02679, 0.02726, 0.02798, 0.02841, 0.02852", \
+            "0.02844, 0.0278, 0.0279, 0.02851, 0.02901, 0.02921", \
+            "0.03111, 0.03008, 0.02977, 0.03017, 0.03063, 0.03089" \
           );
         }
       }
@@ -480,7 +480,7 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           values ("-0.001187");
         }
         fall_power (scalar) {
-          values ("0.00132");
+          values ("0.001319");
         }
       }
     }
@@ -497,7 +497,7 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           values ("-0.001708");
         }
         fall_power (scalar) {
-          values ("0.001835");
+          values ("0.001834");
         }
       }
     }

@@ -345,10 +345,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01842, 0.02094, 0.02162, 0.02257, 0.02307, 0.02335", \
+            "0.018, 0.02094, 0.02162, 0.02257, 0.02307, 0.02335", \
             "0.02081, 0.02066, 0.02134, 0.02221, 0.02266, 0.02287", \
-            "0.02107, 0.02064, 0.02089, 0.02162, 0.02222, 0.02255", \
-            "0.02688, 0.02436, 0.02292, 0.02279, 0.02316, 0.02354", \
+            "0.02107, 0.02064, 0.02088, 0.02162, 0.02221, 0.02255", \
+            "0.02688, 0.02436, 0.02292, 0.02278, 0.02316, 0.02354", \
             "0.0349, 0.03065, 0.02718, 0.02605, 0.02595, 0.02618" \
           );
         }
@@ -356,11 +356,11 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0152, 0.0296, 0.02979, 0.03069, 0.03095, 0.03086", \
-            "0.02992, 0.02907, 0.02946, 0.03033, 0.0309, 0.03071", \
-            "0.03022, 0.0291, 0.02912, 0.02988, 0.03043, 0.03055", \
-            "0.03689, 0.03367, 0.03145, 0.03123, 0.03165, 0.03194", \
-            "0.04534, 0.04062, 0.03592, 0.03454, 0.03447, 0.03471" \
+            "0.01403, 0.02955, 0.02979, 0.03068, 0.03095, 0.03069", \
+            "0.02985, 0.02905, 0.02946, 0.03033, 0.03069, 0.03057", \
+            "0.03018, 0.02909, 0.02911, 0.02988, 0.03043, 0.03041", \
+            "0.03689, 0.03367, 0.03145, 0.03123, 0.03164, 0.03188", \
+            "0.04535, 0.04061, 0.03592, 0.03454, 0.03447, 0.0347" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01828, 0.02062, 0.02131, 0.02225, 0.02275, 0.02302", \
-            "0.02049, 0.02035, 0.02102, 0.0219, 0.02234, 0.02253", \
+            "0.01788, 0.02062, 0.02131, 0.02225, 0.02275, 0.02302", \
+            "0.02049, 0.02034, 0.02102, 0.02189, 0.02234, 0.02253", \
             "0.02075, 0.02032, 0.02057, 0.0213, 0.02189, 0.02222", \
             "0.02656, 0.02404, 0.0226, 0.02246, 0.02282, 0.0232", \
-            "0.03458, 0.03033, 0.02685, 0.02572, 0.02561, 0.02584" \
+            "0.03458, 0.03033, 0.02685, 0.02572, 0.02562, 0.02585" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01527, 0.02992, 0.03015, 0.031, 0.03136, 0.0312", \
-            "0.03024, 0.02944, 0.0298, 0.03067, 0.03119, 0.03104", \
-            "0.03054, 0.02943, 0.02944, 0.03022, 0.03078, 0.0309", \
-            "0.03723, 0.03401, 0.0318, 0.03157, 0.03199, 0.03228", \
-            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482, 0.03506" \
+            "0.01413, 0.0299, 0.03015, 0.03099, 0.03133, 0.03103", \
+            "0.03016, 0.02938, 0.02979, 0.03067, 0.03103, 0.03089", \
+            "0.03051, 0.02942, 0.02945, 0.03023, 0.03077, 0.03077", \
+            "0.03723, 0.03401, 0.03179, 0.03157, 0.03199, 0.03222", \
+            "0.04569, 0.04096, 0.03626, 0.03489, 0.03482, 0.03505" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01891, 0.0213, 0.02197, 0.02293, 0.02315, 0.0235", \
-            "0.02057, 0.02044, 0.02106, 0.02216, 0.02238, 0.02259", \
-            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216, 0.02247", \
-            "0.02712, 0.02528, 0.02442, 0.02456, 0.02504, 0.02545", \
-            "0.03757, 0.03412, 0.03176, 0.03112, 0.03125, 0.03158" \
+            "0.0185, 0.0213, 0.02197, 0.02293, 0.02315, 0.0235", \
+            "0.02058, 0.02044, 0.02106, 0.02216, 0.02238, 0.02258", \
+            "0.0208, 0.02047, 0.02083, 0.02167, 0.02216, 0.02246", \
+            "0.02712, 0.02528, 0.02441, 0.02455, 0.02504, 0.02545", \
+            "0.03756, 0.03412, 0.03176, 0.03113, 0.03125, 0.03157" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02799, 0.04235, 0.04262, 0.04352, 0.04492, 0.04336", \
-            "0.04236, 0.04151, 0.04182, 0.04279, 0.04336, 0.04306", \
-            "0.04281, 0.04171, 0.04182, 0.04268, 0.0434, 0.04346", \
-            "0.04964, 0.04702, 0.04566, 0.04582, 0.04639, 0.04672", \
-            "0.06025, 0.05634, 0.05313, 0.05244, 0.05268, 0.053" \
+            "0.02669, 0.04247, 0.04262, 0.04352, 0.04353, 0.04319", \
+            "0.04231, 0.0415, 0.04186, 0.04278, 0.04303, 0.04292", \
+            "0.04279, 0.04171, 0.04183, 0.04269, 0.04332, 0.04332", \
+            "0.04963, 0.04706, 0.04565, 0.04582, 0.04638, 0.04666", \
+            "0.06024, 0.05633, 0.05312, 0.05244, 0.05269, 0.05303" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03662, 0.03773, 0.0379, 0.03888, 0.04276, 0.03936", \
-            "0.0364, 0.03661, 0.03746, 0.03847, 0.03933, 0.03909", \
-            "0.0371, 0.03697, 0.03761, 0.03848, 0.03938, 0.03945", \
-            "0.03958, 0.03935, 0.03988, 0.04076, 0.04137, 0.04164", \
-            "0.04371, 0.04338, 0.04374, 0.04453, 0.04518, 0.0455" \
+            "0.03642, 0.03741, 0.0379, 0.03888, 0.03909, 0.03936", \
+            "0.03669, 0.0367, 0.03746, 0.03835, 0.03876, 0.03909", \
+            "0.03708, 0.03696, 0.03765, 0.03842, 0.03919, 0.03945", \
+            "0.03958, 0.03936, 0.03989, 0.04075, 0.04136, 0.04164", \
+            "0.04371, 0.04337, 0.04374, 0.04453, 0.04517, 0.0455" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02758, 0.02767, 0.0279, 0.02886, 0.02923, 0.02947", \
-            "0.0275, 0.02677, 0.0271, 0.02799, 0.0286, 0.02883", \
-            "0.02785, 0.02684, 0.02715, 0.0281, 0.0287, 0.02894", \
-            "0.03014, 0.02908, 0.02931, 0.0302, 0.03076, 0.03102", \
-            "0.03412, 0.03301, 0.03312, 0.03395, 0.03457, 0.03485" \
+            "0.02737, 0.02767, 0.02789, 0.02886, 0.02923, 0.02947", \
+            "0.0276, 0.02674, 0.0271, 0.02799, 0.0286, 0.02883", \
+            "0.02783, 0.02683, 0.02715, 0.0281, 0.0287, 0.02894", \
+            "0.03013, 0.02908, 0.02931, 0.0302, 0.03076, 0.03102", \
+            "0.03412, 0.033, 0.03311, 0.03395, 0.03456, 0.03485" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02776, 0.02951, 0.02994, 0.0309, 0.03296, 0.03143", \
-            "0.02848, 0.02852, 0.02926, 0.03032, 0.03086, 0.03084", \
-            "0.02895, 0.02872, 0.02922, 0.03007, 0.03077, 0.03096", \
-            "0.03335, 0.03231, 0.03215, 0.03266, 0.0332, 0.03355", \
-            "0.04064, 0.03875, 0.03775, 0.03783, 0.03821, 0.03854" \
+            "0.02746, 0.02935, 0.02993, 0.0309, 0.03112, 0.03143", \
+            "0.02863, 0.02857, 0.02926, 0.03026, 0.03057, 0.03084", \
+            "0.02894, 0.02872, 0.02924, 0.03004, 0.03068, 0.03096", \
+            "0.03335, 0.03232, 0.03215, 0.03265, 0.0332, 0.03355", \
+            "0.04064, 0.03874, 0.03775, 0.03783, 0.03821, 0.03854" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02778, 0.03501, 0.03526, 0.03619, 0.03707, 0.03642", \
-            "0.03493, 0.03414, 0.03446, 0.03539, 0.03598, 0.03595", \
-            "0.03533, 0.03427, 0.03449, 0.03539, 0.03605, 0.0362", \
-            "0.03989, 0.03805, 0.03748, 0.03801, 0.03858, 0.03887", \
-            "0.04719, 0.04467, 0.04312, 0.0432, 0.04362, 0.04392" \
+            "0.02703, 0.03507, 0.03526, 0.03619, 0.03638, 0.03633", \
+            "0.03495, 0.03412, 0.03448, 0.03538, 0.03581, 0.03587", \
+            "0.03531, 0.03427, 0.03449, 0.03539, 0.03601, 0.03613", \
+            "0.03988, 0.03807, 0.03748, 0.03801, 0.03857, 0.03884", \
+            "0.04718, 0.04466, 0.04311, 0.04319, 0.04363, 0.04394" \
           );
         }
       }
@@ -480,7 +480,7 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           values ("-0.00151");
         }
         fall_power (scalar) {
-          values ("0.001677");
+          values ("0.001676");
         }
       }
     }
@@ -497,7 +497,7 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           values ("-0.002162");
         }
         fall_power (scalar) {
-          values ("0.002324");
+          values ("0.002323");
         }
       }
     }

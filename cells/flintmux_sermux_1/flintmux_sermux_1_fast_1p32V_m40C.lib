@@ -200,22 +200,22 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03785, 0.03805, 0.03862, 0.03823, 0.03968, 0.03455", \
-            "0.03604, 0.03613, 0.03648, 0.03686, 0.03866, 0.03321", \
-            "0.03932, 0.03933, 0.03966, 0.04004, 0.04019, 0.04015", \
-            "0.06321, 0.06223, 0.06283, 0.06312, 0.0633, 0.06361", \
-            "0.09915, 0.09876, 0.09869, 0.09855, 0.09867, 0.09875" \
+            "0.03779, 0.03801, 0.0384, 0.0387, 0.03947, 0.03889", \
+            "0.03601, 0.03616, 0.03653, 0.03691, 0.03674, 0.03687", \
+            "0.03936, 0.03939, 0.03967, 0.04, 0.04014, 0.04024", \
+            "0.0632, 0.063, 0.06296, 0.06314, 0.06328, 0.06344", \
+            "0.09918, 0.09875, 0.09841, 0.09839, 0.09859, 0.09865" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03654, 0.03677, 0.03733, 0.03697, 0.03797, 0.03657", \
-            "0.03469, 0.03476, 0.03517, 0.03564, 0.03646, 0.03391", \
-            "0.03809, 0.03807, 0.03844, 0.03885, 0.03892, 0.03882", \
-            "0.06215, 0.06114, 0.06175, 0.0621, 0.06242, 0.06272", \
-            "0.09813, 0.09768, 0.09759, 0.09754, 0.09765, 0.09781" \
+            "0.03645, 0.03671, 0.03708, 0.0374, 0.0381, 0.03734", \
+            "0.03467, 0.0348, 0.03521, 0.03561, 0.03553, 0.03554", \
+            "0.03812, 0.03813, 0.03845, 0.03881, 0.03886, 0.03887", \
+            "0.06214, 0.06189, 0.06187, 0.06212, 0.0624, 0.06255", \
+            "0.09815, 0.09767, 0.09732, 0.09738, 0.09757, 0.09771" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0244, 0.02624, 0.02601, 0.02673, 0.02972, 0.02599", \
-            "0.02378, 0.024, 0.02434, 0.02389, 0.02531, 0.0266", \
-            "0.02306, 0.02319, 0.02349, 0.02362, 0.02422, 0.02461", \
-            "0.02478, 0.02483, 0.02506, 0.02529, 0.0256, 0.02578", \
-            "0.0289, 0.02869, 0.02893, 0.02904, 0.02929, 0.02934" \
+            "0.0241, 0.02581, 0.02604, 0.02625, 0.02668, 0.02599", \
+            "0.02384, 0.02401, 0.02435, 0.02433, 0.02445, 0.02466", \
+            "0.02306, 0.02319, 0.0235, 0.02368, 0.02388, 0.02401", \
+            "0.02476, 0.02483, 0.02504, 0.0253, 0.02549, 0.0256", \
+            "0.02867, 0.02869, 0.02883, 0.02904, 0.02922, 0.02933" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02224, 0.02533, 0.02511, 0.02578, 0.02892, 0.02525", \
-            "0.02283, 0.02309, 0.02345, 0.02274, 0.02466, 0.02566", \
-            "0.02214, 0.02227, 0.0226, 0.02281, 0.02337, 0.02373", \
-            "0.02391, 0.02395, 0.02421, 0.02446, 0.02478, 0.02496", \
-            "0.02804, 0.02783, 0.02808, 0.02822, 0.02848, 0.02853" \
+            "0.0218, 0.02495, 0.02515, 0.02541, 0.02587, 0.02522", \
+            "0.02289, 0.02308, 0.02346, 0.02345, 0.02359, 0.02377", \
+            "0.02214, 0.02228, 0.02262, 0.02283, 0.02304, 0.02314", \
+            "0.02388, 0.02396, 0.02419, 0.02447, 0.02467, 0.02477", \
+            "0.02782, 0.02783, 0.02798, 0.02821, 0.02841, 0.02853" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03119, 0.03162, 0.0321, 0.0316, 0.03045, 0.03613", \
-            "0.02926, 0.02941, 0.02951, 0.02984, 0.03095, 0.03195", \
-            "0.02917, 0.02929, 0.02964, 0.03, 0.03055, 0.0314", \
-            "0.03547, 0.03551, 0.03564, 0.03592, 0.03634, 0.0365", \
-            "0.04648, 0.04674, 0.04667, 0.04677, 0.04689, 0.04715" \
+            "0.03113, 0.03151, 0.0319, 0.03221, 0.03253, 0.03299", \
+            "0.02923, 0.02937, 0.02974, 0.02991, 0.02998, 0.0302", \
+            "0.02916, 0.02929, 0.02963, 0.02997, 0.03049, 0.03057", \
+            "0.03547, 0.03549, 0.03567, 0.03594, 0.0362, 0.03633", \
+            "0.04652, 0.04644, 0.0465, 0.04669, 0.0469, 0.04704" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02996, 0.03053, 0.03104, 0.03056, 0.02841, 0.03305", \
-            "0.02811, 0.02824, 0.0284, 0.02866, 0.02959, 0.03082", \
-            "0.02807, 0.0282, 0.02858, 0.02896, 0.02952, 0.0303", \
-            "0.03445, 0.03449, 0.03465, 0.03497, 0.03536, 0.0355", \
-            "0.04554, 0.04576, 0.04571, 0.04586, 0.046, 0.04626" \
+            "0.02988, 0.03043, 0.0308, 0.03114, 0.03146, 0.03182", \
+            "0.02806, 0.02821, 0.02862, 0.02883, 0.02893, 0.02908", \
+            "0.02807, 0.0282, 0.02857, 0.02892, 0.02943, 0.02945", \
+            "0.03446, 0.03447, 0.03467, 0.03498, 0.03521, 0.03533", \
+            "0.04558, 0.04547, 0.04555, 0.04578, 0.046, 0.04615" \
           );
         }
       }

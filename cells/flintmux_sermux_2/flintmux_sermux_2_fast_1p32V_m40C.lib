@@ -200,22 +200,22 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04375, 0.04368, 0.04407, 0.04408, 0.04375, 0.04407", \
-            "0.04197, 0.04188, 0.04238, 0.04316, 0.04323, 0.04275", \
-            "0.04547, 0.04511, 0.04544, 0.04601, 0.04621, 0.0465", \
-            "0.07028, 0.06929, 0.06881, 0.06887, 0.06916, 0.06947", \
-            "0.1075, 0.1064, 0.1049, 0.1042, 0.1044, 0.1046" \
+            "0.04368, 0.04379, 0.04433, 0.04484, 0.04529, 0.04537", \
+            "0.04194, 0.04187, 0.04236, 0.043, 0.04289, 0.04336", \
+            "0.04548, 0.04519, 0.04543, 0.04598, 0.04623, 0.04641", \
+            "0.07033, 0.06934, 0.06879, 0.06889, 0.06917, 0.06932", \
+            "0.1075, 0.106, 0.1046, 0.1042, 0.1043, 0.1045" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0425, 0.04223, 0.04242, 0.0426, 0.04208, 0.0426", \
-            "0.04069, 0.04031, 0.04076, 0.04142, 0.04039, 0.04344", \
-            "0.0443, 0.04363, 0.04389, 0.0445, 0.04453, 0.04473", \
-            "0.06928, 0.068, 0.06737, 0.06752, 0.06788, 0.06827", \
-            "0.1065, 0.1052, 0.1034, 0.1028, 0.1031, 0.1032" \
+            "0.0424, 0.04228, 0.04271, 0.04324, 0.04361, 0.04303", \
+            "0.04065, 0.04028, 0.04072, 0.04137, 0.04141, 0.04166", \
+            "0.04431, 0.04371, 0.04388, 0.04445, 0.04454, 0.04456", \
+            "0.06932, 0.06805, 0.06736, 0.06754, 0.06788, 0.0681", \
+            "0.1065, 0.1047, 0.1031, 0.1028, 0.103, 0.1032" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02696, 0.02963, 0.02952, 0.02997, 0.03333, 0.04103", \
-            "0.02711, 0.02741, 0.02789, 0.02878, 0.02811, 0.03039", \
-            "0.02643, 0.0266, 0.027, 0.02744, 0.02806, 0.02813", \
-            "0.02821, 0.02824, 0.02851, 0.02889, 0.02918, 0.02956", \
-            "0.03228, 0.03214, 0.03238, 0.03264, 0.03285, 0.03315" \
+            "0.02683, 0.02913, 0.02948, 0.02999, 0.03049, 0.0311", \
+            "0.02718, 0.02741, 0.0279, 0.02804, 0.02817, 0.02842", \
+            "0.02644, 0.0266, 0.02703, 0.02742, 0.02772, 0.02784", \
+            "0.02821, 0.02825, 0.02852, 0.02888, 0.02918, 0.02937", \
+            "0.03228, 0.03216, 0.03229, 0.03258, 0.03285, 0.03303" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02569, 0.02861, 0.02847, 0.02884, 0.03236, 0.03962", \
-            "0.02604, 0.02631, 0.02684, 0.02784, 0.02738, 0.02925", \
-            "0.02539, 0.0255, 0.02596, 0.02649, 0.02701, 0.02704", \
-            "0.02725, 0.0272, 0.02748, 0.02791, 0.02821, 0.02855", \
-            "0.03136, 0.03113, 0.03135, 0.03165, 0.03189, 0.03218" \
+            "0.02534, 0.02811, 0.02843, 0.02897, 0.0295, 0.03001", \
+            "0.0261, 0.02629, 0.02684, 0.027, 0.02711, 0.02731", \
+            "0.02539, 0.02549, 0.02598, 0.02639, 0.02667, 0.02671", \
+            "0.02725, 0.02721, 0.02749, 0.0279, 0.0282, 0.02834", \
+            "0.03136, 0.03116, 0.03126, 0.03159, 0.03189, 0.03207" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03534, 0.03584, 0.03629, 0.03673, 0.0372, 0.03998", \
-            "0.03357, 0.0338, 0.03412, 0.03467, 0.03469, 0.03666", \
-            "0.03356, 0.03369, 0.03412, 0.03471, 0.0352, 0.03601", \
-            "0.04016, 0.03999, 0.04014, 0.04053, 0.04095, 0.04124", \
-            "0.05201, 0.0514, 0.05114, 0.05127, 0.05149, 0.05154" \
+            "0.03523, 0.03595, 0.03631, 0.03694, 0.03752, 0.03735", \
+            "0.0336, 0.03376, 0.03425, 0.03465, 0.03473, 0.03514", \
+            "0.03358, 0.03368, 0.03414, 0.03468, 0.03528, 0.03547", \
+            "0.04016, 0.03997, 0.04012, 0.0405, 0.04084, 0.04107", \
+            "0.05163, 0.05112, 0.05097, 0.05118, 0.05148, 0.05168" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03347, 0.03455, 0.03497, 0.03547, 0.03476, 0.03782", \
-            "0.03231, 0.03242, 0.03278, 0.03315, 0.03291, 0.0352", \
-            "0.03236, 0.03237, 0.03281, 0.03345, 0.03397, 0.03464", \
-            "0.0391, 0.03877, 0.0389, 0.03933, 0.03978, 0.04002", \
-            "0.05103, 0.05027, 0.04994, 0.05012, 0.05036, 0.05043" \
+            "0.03325, 0.03468, 0.03499, 0.03562, 0.0362, 0.03583", \
+            "0.03233, 0.03238, 0.03288, 0.03331, 0.03343, 0.03368", \
+            "0.03238, 0.03236, 0.03283, 0.03343, 0.03401, 0.03405", \
+            "0.0391, 0.03875, 0.03888, 0.03931, 0.03967, 0.03983", \
+            "0.05066, 0.04999, 0.04977, 0.05004, 0.05035, 0.05055" \
           );
         }
       }

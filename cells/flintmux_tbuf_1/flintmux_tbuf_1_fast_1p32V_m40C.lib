@@ -233,22 +233,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004924, 0.005286, 0.005345, 0.005516, 0.005802, 0.005895", \
-            "0.004674, 0.004972, 0.005472, 0.006233, 0.005769, 0.005809", \
-            "0.006725, 0.006825, 0.007165, 0.007662, 0.007906, 0.007966", \
+            "0.004811, 0.005288, 0.005601, 0.005516, 0.005801, 0.005895", \
+            "0.004676, 0.004974, 0.005465, 0.006232, 0.005769, 0.005809", \
+            "0.006727, 0.006832, 0.007165, 0.007662, 0.007906, 0.007966", \
             "0.01782, 0.01761, 0.01761, 0.01781, 0.01808, 0.01821", \
-            "0.03379, 0.03319, 0.03286, 0.03286, 0.03303, 0.03316" \
+            "0.03379, 0.03318, 0.03285, 0.03286, 0.03303, 0.03316" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0124, 0.01276, 0.01307, 0.01286, 0.01258, 0.01295", \
-            "0.01226, 0.0126, 0.01308, 0.01319, 0.01335, 0.01321", \
-            "0.01445, 0.0146, 0.01498, 0.01543, 0.01564, 0.01561", \
-            "0.02576, 0.02545, 0.02551, 0.02579, 0.02599, 0.02601", \
-            "0.04184, 0.04111, 0.04075, 0.04086, 0.04106, 0.04116" \
+            "0.01222, 0.01269, 0.013, 0.01285, 0.01294, 0.01289", \
+            "0.01226, 0.01259, 0.01311, 0.01318, 0.01326, 0.01315", \
+            "0.01445, 0.01459, 0.01498, 0.01542, 0.01563, 0.01555", \
+            "0.02576, 0.02546, 0.02552, 0.0258, 0.02598, 0.02601", \
+            "0.04184, 0.04111, 0.04075, 0.04086, 0.04106, 0.04115" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01734, 0.01721, 0.01699, 0.01722, 0.01739, 0.01739", \
-            "0.01759, 0.01763, 0.01748, 0.01773, 0.01801, 0.01801", \
-            "0.01996, 0.01989, 0.01996, 0.02016, 0.02016, 0.02016", \
-            "0.03099, 0.03096, 0.03094, 0.03094, 0.03094, 0.03094", \
-            "0.04629, 0.04627, 0.04622, 0.0462, 0.04621, 0.0462" \
+            "0.01722, 0.01723, 0.01722, 0.01722, 0.01739, 0.01739", \
+            "0.0176, 0.0176, 0.0175, 0.01773, 0.018, 0.01801", \
+            "0.01996, 0.01995, 0.01996, 0.02016, 0.02016, 0.02016", \
+            "0.03099, 0.03096, 0.03094, 0.03094, 0.03094, 0.03093", \
+            "0.04629, 0.04626, 0.04622, 0.04621, 0.0462, 0.0462" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01725, 0.01716, 0.01722, 0.01706, 0.01719, 0.01724", \
-            "0.01755, 0.01755, 0.01766, 0.01861, 0.01755, 0.01755", \
-            "0.01989, 0.01988, 0.01988, 0.02014, 0.02025, 0.02025", \
+            "0.01718, 0.01718, 0.01716, 0.01706, 0.01719, 0.01724", \
+            "0.01754, 0.01754, 0.01764, 0.01861, 0.01755, 0.01755", \
+            "0.01988, 0.01988, 0.01988, 0.02014, 0.02025, 0.02025", \
             "0.03082, 0.03083, 0.03083, 0.03082, 0.03093, 0.03093", \
-            "0.04605, 0.04604, 0.04607, 0.04604, 0.04606, 0.04606" \
+            "0.04604, 0.04605, 0.04606, 0.04605, 0.04605, 0.04605" \
           );
         }
       }

@@ -233,22 +233,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003476, 0.003783, 0.003902, 0.003788, 0.003887, 0.003888", \
-            "0.003138, 0.003371, 0.003594, 0.003609, 0.003631, 0.003638", \
-            "0.003095, 0.003253, 0.003517, 0.003673, 0.00374, 0.003764", \
+            "0.003499, 0.003783, 0.003902, 0.003788, 0.003886, 0.003888", \
+            "0.003138, 0.003364, 0.003594, 0.003609, 0.00363, 0.003638", \
+            "0.003095, 0.003253, 0.003517, 0.003673, 0.003739, 0.003764", \
             "0.004258, 0.004313, 0.004489, 0.004689, 0.004816, 0.004873", \
-            "0.006255, 0.006246, 0.006347, 0.006525, 0.006669, 0.006749" \
+            "0.006257, 0.006244, 0.006347, 0.006524, 0.006669, 0.006749" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008038, 0.008268, 0.008385, 0.008574, 0.006495, 0.002537", \
-            "0.007673, 0.007937, 0.008094, 0.008677, 0.007767, 0.007439", \
-            "0.007638, 0.007827, 0.00811, 0.00828, 0.008105, 0.008126", \
-            "0.008739, 0.008807, 0.009026, 0.009237, 0.009302, 0.009354", \
-            "0.01069, 0.01066, 0.0108, 0.011, 0.01114, 0.01116" \
+            "0.007988, 0.008268, 0.008384, 0.008267, 0.008135, 0.008162", \
+            "0.007676, 0.007928, 0.008094, 0.008112, 0.008076, 0.008037", \
+            "0.007637, 0.007827, 0.008101, 0.008289, 0.008192, 0.008288", \
+            "0.008741, 0.008806, 0.009027, 0.009237, 0.009325, 0.009336", \
+            "0.01069, 0.01066, 0.0108, 0.01101, 0.01114, 0.01117" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01097, 0.01089, 0.01091, 0.01076, 0.01076, 0.01076", \
-            "0.0107, 0.01067, 0.0106, 0.0106, 0.0106, 0.0106", \
-            "0.01081, 0.01082, 0.01082, 0.01081, 0.01081, 0.01081", \
+            "0.01091, 0.01089, 0.01091, 0.01076, 0.01076, 0.01076", \
+            "0.01068, 0.01067, 0.0106, 0.0106, 0.0106, 0.0106", \
+            "0.01082, 0.01082, 0.01082, 0.01081, 0.01081, 0.01081", \
             "0.01203, 0.01203, 0.01202, 0.01202, 0.01202, 0.01202", \
-            "0.01398, 0.01397, 0.01398, 0.01398, 0.01397, 0.01397" \
+            "0.01398, 0.01398, 0.01397, 0.01397, 0.01397, 0.01397" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01099, 0.01092, 0.01089, 0.01085, 0.01071, 0.01071", \
-            "0.01071, 0.01069, 0.01065, 0.01065, 0.01065, 0.01065", \
-            "0.01083, 0.01084, 0.01086, 0.01088, 0.01088, 0.01088", \
+            "0.01093, 0.01092, 0.01089, 0.01085, 0.01071, 0.01071", \
+            "0.01071, 0.0107, 0.01065, 0.01065, 0.01065, 0.01065", \
+            "0.01084, 0.01084, 0.01086, 0.01088, 0.01088, 0.01088", \
             "0.01204, 0.01204, 0.01204, 0.01203, 0.01203, 0.01203", \
-            "0.01397, 0.01396, 0.01397, 0.01397, 0.01396, 0.01396" \
+            "0.01397, 0.01397, 0.01397, 0.01396, 0.01396, 0.01396" \
           );
         }
       }
@@ -288,7 +288,7 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
       fall_capacitance_range (0.003854, 0.003855);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0001096");
+          values ("-0.0001098");
         }
         fall_power (scalar) {
           values ("0.005206");

@@ -233,22 +233,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004124, 0.004523, 0.004721, 0.004619, 0.004926, 0.00493", \
-            "0.003703, 0.003983, 0.004424, 0.004332, 0.004372, 0.004385", \
-            "0.004087, 0.004241, 0.004565, 0.004781, 0.004894, 0.004937", \
+            "0.00414, 0.004523, 0.00472, 0.004619, 0.004926, 0.004929", \
+            "0.003708, 0.00399, 0.004424, 0.004332, 0.004371, 0.004385", \
+            "0.004083, 0.004241, 0.004565, 0.00478, 0.004894, 0.004937", \
             "0.007411, 0.007415, 0.007577, 0.007827, 0.008008, 0.0081", \
-            "0.01258, 0.01245, 0.01249, 0.01268, 0.01287, 0.01299" \
+            "0.01259, 0.01246, 0.01249, 0.01268, 0.01287, 0.01299" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009994, 0.01031, 0.01053, 0.0112, 0.01036, 0.007779", \
-            "0.00963, 0.009919, 0.0103, 0.01022, 0.01026, 0.009711", \
-            "0.01002, 0.01023, 0.01058, 0.01074, 0.01096, 0.0106", \
-            "0.01338, 0.0134, 0.01362, 0.01389, 0.01404, 0.01402", \
-            "0.01862, 0.01844, 0.01851, 0.01875, 0.01894, 0.01887" \
+            "0.009948, 0.01031, 0.01052, 0.01048, 0.01034, 0.01031", \
+            "0.009614, 0.00993, 0.0103, 0.01025, 0.01024, 0.01016", \
+            "0.01003, 0.01023, 0.01059, 0.01072, 0.01095, 0.01071", \
+            "0.0134, 0.0134, 0.01363, 0.01389, 0.01403, 0.01404", \
+            "0.01862, 0.01843, 0.01851, 0.01875, 0.01893, 0.019" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01388, 0.01384, 0.01372, 0.0137, 0.0139, 0.0139", \
-            "0.01366, 0.0137, 0.01378, 0.01372, 0.01373, 0.01373", \
+            "0.0138, 0.01379, 0.01372, 0.0137, 0.0139, 0.0139", \
+            "0.0137, 0.01371, 0.01378, 0.01372, 0.01373, 0.01373", \
             "0.0143, 0.0143, 0.01431, 0.01432, 0.01432, 0.01432", \
             "0.01776, 0.01775, 0.01775, 0.01774, 0.01774, 0.01773", \
-            "0.02287, 0.02285, 0.02284, 0.02284, 0.02283, 0.02283" \
+            "0.02286, 0.02284, 0.02284, 0.02283, 0.02283, 0.02283" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01386, 0.01382, 0.01399, 0.01378, 0.01391, 0.01391", \
-            "0.01369, 0.01368, 0.01377, 0.0136, 0.0136, 0.0136", \
-            "0.01427, 0.01426, 0.01426, 0.01425, 0.01425, 0.01425", \
+            "0.01378, 0.01378, 0.01379, 0.01378, 0.01391, 0.01391", \
+            "0.01367, 0.01367, 0.01373, 0.0136, 0.0136, 0.0136", \
+            "0.01427, 0.01427, 0.01426, 0.01425, 0.01425, 0.01425", \
             "0.01769, 0.01769, 0.01769, 0.01768, 0.01768, 0.01768", \
-            "0.02275, 0.02275, 0.02275, 0.02275, 0.02275, 0.02275" \
+            "0.02274, 0.02274, 0.02275, 0.02275, 0.02275, 0.02275" \
           );
         }
       }
@@ -288,7 +288,7 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
       fall_capacitance_range (0.004039, 0.00404);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003836");
+          values ("-0.0003838");
         }
         fall_power (scalar) {
           values ("0.006593");

@@ -233,22 +233,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1314, 0.1369, 0.1487, 0.1392, 0.1396, 0.1412", \
+            "0.1334, 0.1369, 0.139, 0.1392, 0.1396, 0.1412", \
             "0.1311, 0.1333, 0.1374, 0.1374, 0.136, 0.1366", \
-            "0.1427, 0.1431, 0.1448, 0.1451, 0.1461, 0.1469", \
-            "0.2251, 0.218, 0.2129, 0.2125, 0.2127, 0.2133", \
-            "0.3475, 0.3339, 0.3194, 0.3131, 0.3104, 0.3101" \
+            "0.1426, 0.143, 0.1448, 0.1451, 0.1461, 0.1468", \
+            "0.2251, 0.2179, 0.2128, 0.2125, 0.2127, 0.2133", \
+            "0.3475, 0.3339, 0.3194, 0.3131, 0.3105, 0.3101" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1694, 0.167, 0.1666, 0.1769, 0.1557, 0.1746", \
-            "0.167, 0.169, 0.172, 0.1832, 0.1685, 0.1733", \
-            "0.182, 0.1818, 0.1839, 0.1841, 0.1853, 0.1844", \
-            "0.2696, 0.2617, 0.2555, 0.254, 0.2547, 0.2535", \
-            "0.3945, 0.38, 0.3638, 0.3568, 0.3547, 0.3536" \
+            "0.1678, 0.1723, 0.1739, 0.1767, 0.1747, 0.1735", \
+            "0.1668, 0.1691, 0.172, 0.1746, 0.1738, 0.1722", \
+            "0.182, 0.1819, 0.1838, 0.184, 0.1848, 0.1834", \
+            "0.2696, 0.2616, 0.2554, 0.254, 0.2546, 0.2531", \
+            "0.3944, 0.3801, 0.3638, 0.3567, 0.3547, 0.3534" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07544, 0.07566, 0.07543, 0.07652, 0.07687, 0.07708", \
-            "0.0749, 0.07547, 0.07634, 0.07723, 0.07752, 0.07847", \
-            "0.0822, 0.08141, 0.08116, 0.08117, 0.08142, 0.08173", \
-            "0.1117, 0.1085, 0.1063, 0.1057, 0.1059, 0.1062", \
-            "0.1477, 0.1455, 0.1421, 0.1406, 0.1399, 0.1398" \
+            "0.0749, 0.07564, 0.07609, 0.07651, 0.07686, 0.07706", \
+            "0.07483, 0.0756, 0.0764, 0.07721, 0.0775, 0.07846", \
+            "0.08203, 0.08128, 0.08113, 0.08115, 0.0814, 0.08171", \
+            "0.1116, 0.1084, 0.1063, 0.1057, 0.1059, 0.1062", \
+            "0.1477, 0.1455, 0.1421, 0.1405, 0.1398, 0.1398" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07331, 0.07451, 0.07283, 0.07428, 0.07483, 0.07539", \
-            "0.07285, 0.07332, 0.07414, 0.07411, 0.07473, 0.07516", \
-            "0.07731, 0.07794, 0.07883, 0.07932, 0.08021, 0.08064", \
-            "0.1, 0.1008, 0.102, 0.1031, 0.1038, 0.1042", \
-            "0.1335, 0.1344, 0.1355, 0.1366, 0.1375, 0.1381" \
+            "0.07284, 0.0745, 0.07306, 0.07426, 0.07482, 0.07538", \
+            "0.07298, 0.07333, 0.07422, 0.07409, 0.07471, 0.07514", \
+            "0.07718, 0.07788, 0.07879, 0.0793, 0.0802, 0.08062", \
+            "0.09971, 0.1006, 0.1019, 0.103, 0.1037, 0.1042", \
+            "0.133, 0.134, 0.1353, 0.1365, 0.1375, 0.1381" \
           );
         }
       }
@@ -291,7 +291,7 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           values ("0.0569");
         }
         fall_power (scalar) {
-          values ("0.0953");
+          values ("0.09529");
         }
       }
     }

@@ -233,22 +233,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08283, 0.08644, 0.08717, 0.08764, 0.08884, 0.08927", \
-            "0.08283, 0.08934, 0.08565, 0.08628, 0.08698, 0.08742", \
-            "0.08074, 0.08213, 0.08474, 0.08539, 0.08632, 0.08685", \
-            "0.08704, 0.08772, 0.08927, 0.09103, 0.09227, 0.09297", \
-            "0.1008, 0.1003, 0.101, 0.1025, 0.1037, 0.1045" \
+            "0.08298, 0.08643, 0.08715, 0.08762, 0.08883, 0.08925", \
+            "0.08207, 0.08372, 0.08563, 0.08626, 0.08696, 0.0874", \
+            "0.0807, 0.0821, 0.08472, 0.08537, 0.0863, 0.08684", \
+            "0.08698, 0.08767, 0.08924, 0.09101, 0.09225, 0.09295", \
+            "0.1008, 0.1003, 0.101, 0.1024, 0.1037, 0.1045" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1007, 0.1081, 0.1086, 0.109, 0.093, 0.07762", \
-            "0.1015, 0.1103, 0.1085, 0.1021, 0.1055, 0.1092", \
-            "0.1015, 0.1034, 0.1065, 0.1076, 0.1074, 0.1071", \
-            "0.1091, 0.1097, 0.1116, 0.1137, 0.1148, 0.1156", \
-            "0.1237, 0.1228, 0.1232, 0.1246, 0.126, 0.1264" \
+            "0.0998, 0.1081, 0.1085, 0.1095, 0.1095, 0.1099", \
+            "0.1021, 0.1045, 0.1067, 0.1078, 0.1085, 0.1088", \
+            "0.1014, 0.1034, 0.1064, 0.1075, 0.1091, 0.1085", \
+            "0.109, 0.1095, 0.1115, 0.1136, 0.1149, 0.1152", \
+            "0.1236, 0.1227, 0.1231, 0.1245, 0.1259, 0.1264" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04695, 0.04775, 0.04848, 0.049, 0.04959, 0.05004", \
-            "0.04562, 0.04696, 0.04767, 0.04841, 0.04899, 0.04943", \
-            "0.04637, 0.04714, 0.04796, 0.04848, 0.04898, 0.04938", \
-            "0.0507, 0.05044, 0.05044, 0.05095, 0.0515, 0.05193", \
-            "0.05662, 0.05565, 0.05523, 0.05518, 0.0556, 0.05597" \
+            "0.0466, 0.04791, 0.04847, 0.04898, 0.04958, 0.05002", \
+            "0.04556, 0.04689, 0.04766, 0.0484, 0.04898, 0.04941", \
+            "0.0464, 0.04711, 0.04794, 0.04846, 0.04897, 0.04937", \
+            "0.05065, 0.05041, 0.05041, 0.05092, 0.05148, 0.05191", \
+            "0.0566, 0.05564, 0.05518, 0.05518, 0.05557, 0.05595" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04576, 0.04864, 0.04297, 0.04836, 0.04886, 0.0496", \
-            "0.04637, 0.04635, 0.04701, 0.04762, 0.04829, 0.04881", \
-            "0.0459, 0.04647, 0.04737, 0.0483, 0.04901, 0.04954", \
-            "0.04803, 0.04865, 0.04967, 0.05057, 0.05122, 0.05172", \
-            "0.05232, 0.0528, 0.05362, 0.05458, 0.05534, 0.05581" \
+            "0.04541, 0.04863, 0.04663, 0.04834, 0.04884, 0.04959", \
+            "0.04618, 0.04622, 0.04699, 0.04761, 0.04827, 0.04879", \
+            "0.04584, 0.04642, 0.04734, 0.04828, 0.04899, 0.04952", \
+            "0.04786, 0.04853, 0.04961, 0.05055, 0.0512, 0.0517", \
+            "0.0521, 0.05263, 0.05353, 0.05453, 0.05531, 0.0558" \
           );
         }
       }
@@ -291,7 +291,7 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ("0.03484");
         }
         fall_power (scalar) {
-          values ("0.05714");
+          values ("0.05713");
         }
       }
     }

@@ -233,22 +233,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1062, 0.1098, 0.1109, 0.1118, 0.1129, 0.1133", \
-            "0.1046, 0.1112, 0.1076, 0.109, 0.1098, 0.1103", \
-            "0.1048, 0.1062, 0.1087, 0.1131, 0.1143, 0.115", \
-            "0.126, 0.1254, 0.1263, 0.1283, 0.1297, 0.1306", \
-            "0.1637, 0.1601, 0.1583, 0.1588, 0.1599, 0.1608" \
+            "0.1067, 0.1098, 0.1108, 0.1118, 0.1129, 0.1133", \
+            "0.1043, 0.106, 0.1075, 0.1089, 0.1098, 0.1102", \
+            "0.1047, 0.1062, 0.1087, 0.1131, 0.1143, 0.115", \
+            "0.126, 0.1253, 0.1262, 0.1283, 0.1297, 0.1306", \
+            "0.1637, 0.1601, 0.1582, 0.1588, 0.1599, 0.1607" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1325, 0.1371, 0.1379, 0.1409, 0.1387, 0.05971", \
-            "0.1308, 0.1361, 0.1354, 0.1415, 0.1377, 0.1321", \
-            "0.1324, 0.1341, 0.1371, 0.1405, 0.1418, 0.1401", \
-            "0.1569, 0.1556, 0.1561, 0.1578, 0.1589, 0.1592", \
-            "0.1964, 0.1919, 0.1891, 0.1894, 0.1899, 0.1904" \
+            "0.1318, 0.1371, 0.1378, 0.14, 0.1384, 0.1382", \
+            "0.1305, 0.1329, 0.1353, 0.1367, 0.1374, 0.1363", \
+            "0.1324, 0.134, 0.1371, 0.1406, 0.1415, 0.1408", \
+            "0.1568, 0.1555, 0.1561, 0.1578, 0.1587, 0.1587", \
+            "0.1963, 0.1919, 0.189, 0.1893, 0.19, 0.1901" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06016, 0.0607, 0.06122, 0.06205, 0.06195, 0.06247", \
-            "0.05864, 0.05986, 0.06056, 0.06103, 0.06156, 0.06198", \
-            "0.06094, 0.06116, 0.06163, 0.06262, 0.06324, 0.06367", \
-            "0.07121, 0.0699, 0.06929, 0.06944, 0.06983, 0.07018", \
-            "0.08503, 0.08278, 0.08133, 0.08088, 0.08088, 0.08115" \
+            "0.05972, 0.06065, 0.0612, 0.06204, 0.06193, 0.06245", \
+            "0.05859, 0.05972, 0.06054, 0.06101, 0.06154, 0.06196", \
+            "0.06084, 0.06113, 0.06161, 0.0626, 0.06322, 0.06366", \
+            "0.07117, 0.06987, 0.06926, 0.06941, 0.06982, 0.07016", \
+            "0.08497, 0.08272, 0.08128, 0.08081, 0.08086, 0.08113" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05848, 0.0602, 0.0592, 0.05998, 0.06005, 0.06048", \
-            "0.05802, 0.0582, 0.05898, 0.05921, 0.05979, 0.06024", \
-            "0.05866, 0.05927, 0.0601, 0.06076, 0.06134, 0.06179", \
-            "0.06527, 0.06592, 0.06692, 0.06786, 0.0685, 0.06892", \
-            "0.0762, 0.0768, 0.07769, 0.07869, 0.0795, 0.07999" \
+            "0.0581, 0.06019, 0.0587, 0.05996, 0.06004, 0.06047", \
+            "0.05794, 0.05813, 0.05895, 0.05919, 0.05978, 0.06022", \
+            "0.05859, 0.05921, 0.06006, 0.06073, 0.06132, 0.06177", \
+            "0.06503, 0.06573, 0.06684, 0.06783, 0.06848, 0.0689", \
+            "0.07586, 0.07656, 0.07754, 0.07863, 0.07946, 0.07997" \
           );
         }
       }
@@ -291,7 +291,7 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           values ("0.04436");
         }
         fall_power (scalar) {
-          values ("0.07358");
+          values ("0.07357");
         }
       }
     }

@@ -233,22 +233,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01736, 0.01916, 0.01997, 0.02066, 0.02107, 0.02118", \
-            "0.01727, 0.01807, 0.01962, 0.02009, 0.02036, 0.02046", \
-            "0.01985, 0.01976, 0.02059, 0.02178, 0.022, 0.02223", \
-            "0.0354, 0.03294, 0.03203, 0.03239, 0.03297, 0.03334", \
-            "0.05797, 0.05311, 0.05029, 0.04958, 0.04976, 0.05006" \
+            "0.01757, 0.01903, 0.02035, 0.02066, 0.02107, 0.02118", \
+            "0.01727, 0.01807, 0.01962, 0.02009, 0.02036, 0.02045", \
+            "0.01985, 0.01976, 0.02059, 0.02178, 0.022, 0.02222", \
+            "0.03541, 0.03294, 0.03203, 0.03239, 0.03297, 0.03334", \
+            "0.05798, 0.05311, 0.05029, 0.04957, 0.04976, 0.05006" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0258, 0.027, 0.02852, 0.02889, 0.02511, 0.02775", \
-            "0.02545, 0.02635, 0.02779, 0.02835, 0.02855, 0.02792", \
-            "0.02854, 0.02825, 0.02924, 0.03038, 0.03033, 0.03013", \
-            "0.04517, 0.04194, 0.0409, 0.0414, 0.04197, 0.042", \
-            "0.06797, 0.06274, 0.05912, 0.05866, 0.05898, 0.05912" \
+            "0.02562, 0.02706, 0.02835, 0.02868, 0.02787, 0.02749", \
+            "0.02544, 0.02634, 0.02788, 0.02832, 0.02824, 0.02766", \
+            "0.02855, 0.02826, 0.02924, 0.03038, 0.03027, 0.02988", \
+            "0.04517, 0.04193, 0.0409, 0.04141, 0.04194, 0.04185", \
+            "0.06796, 0.06274, 0.05911, 0.05866, 0.05898, 0.0591" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04226, 0.04211, 0.04171, 0.04198, 0.04223, 0.04224", \
-            "0.04226, 0.0423, 0.04258, 0.04287, 0.04295, 0.04296", \
-            "0.04488, 0.04486, 0.04489, 0.04494, 0.04494, 0.04494", \
-            "0.05735, 0.05729, 0.05728, 0.05728, 0.05727, 0.05727", \
-            "0.07499, 0.07497, 0.0749, 0.07486, 0.07484, 0.07486" \
+            "0.04203, 0.04203, 0.04209, 0.04198, 0.04223, 0.04224", \
+            "0.04228, 0.04231, 0.04258, 0.04287, 0.04295, 0.04295", \
+            "0.04482, 0.04482, 0.04489, 0.04494, 0.04493, 0.04493", \
+            "0.05735, 0.05729, 0.05728, 0.05728, 0.05727, 0.05726", \
+            "0.075, 0.07496, 0.07488, 0.07487, 0.07486, 0.07486" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04157, 0.04131, 0.04101, 0.0413, 0.04147, 0.04145", \
-            "0.04149, 0.04146, 0.0417, 0.04156, 0.0413, 0.0413", \
-            "0.04405, 0.04408, 0.04404, 0.0439, 0.04434, 0.04435", \
+            "0.04131, 0.04131, 0.04134, 0.0413, 0.04147, 0.04145", \
+            "0.04154, 0.04154, 0.04164, 0.04156, 0.0413, 0.0413", \
+            "0.04406, 0.04406, 0.04404, 0.0439, 0.04434, 0.04435", \
             "0.0564, 0.05642, 0.05642, 0.05638, 0.05632, 0.05632", \
-            "0.0739, 0.07392, 0.07395, 0.07405, 0.07405, 0.07405" \
+            "0.0739, 0.07393, 0.07396, 0.07403, 0.07406, 0.07406" \
           );
         }
       }

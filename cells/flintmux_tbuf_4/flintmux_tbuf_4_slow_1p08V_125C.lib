@@ -233,9 +233,9 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01133, 0.01231, 0.01294, 0.01326, 0.0132, 0.01321", \
-            "0.01107, 0.0118, 0.01246, 0.01265, 0.01273, 0.01275", \
-            "0.01082, 0.01128, 0.01215, 0.01271, 0.01293, 0.01301", \
+            "0.01135, 0.01231, 0.01294, 0.01326, 0.0132, 0.01321", \
+            "0.01107, 0.01182, 0.01246, 0.01265, 0.01273, 0.01275", \
+            "0.01082, 0.01128, 0.01215, 0.0127, 0.01293, 0.01301", \
             "0.01225, 0.01223, 0.01268, 0.01329, 0.01371, 0.0139", \
             "0.01504, 0.01454, 0.01462, 0.01509, 0.01555, 0.0158" \
           );
@@ -244,11 +244,11 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01617, 0.0172, 0.01789, 0.01835, 0.01807, 0.01361", \
-            "0.01594, 0.01671, 0.01803, 0.0171, 0.0172, 0.01664", \
-            "0.01572, 0.01628, 0.01718, 0.01764, 0.01779, 0.01747", \
-            "0.01728, 0.01716, 0.01771, 0.01835, 0.01863, 0.0187", \
-            "0.0202, 0.01943, 0.01951, 0.02006, 0.02045, 0.02056" \
+            "0.01606, 0.0172, 0.01788, 0.01799, 0.01801, 0.01775", \
+            "0.01594, 0.01679, 0.01746, 0.01756, 0.01757, 0.01736", \
+            "0.01572, 0.01628, 0.0172, 0.01765, 0.01774, 0.01761", \
+            "0.01728, 0.01716, 0.01771, 0.01835, 0.01864, 0.01862", \
+            "0.0202, 0.01943, 0.01951, 0.02006, 0.02046, 0.02055" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02604, 0.02579, 0.02588, 0.02575, 0.02575, 0.02575", \
-            "0.02565, 0.02557, 0.02524, 0.02534, 0.02534, 0.02534", \
+            "0.02588, 0.02579, 0.02588, 0.02575, 0.02575, 0.02575", \
+            "0.02557, 0.02557, 0.02524, 0.02534, 0.02534, 0.02534", \
             "0.02566, 0.02566, 0.02574, 0.02573, 0.02573, 0.02573", \
-            "0.02696, 0.02696, 0.02697, 0.02697, 0.02697, 0.02697", \
-            "0.02916, 0.02914, 0.02915, 0.02913, 0.02914, 0.02914" \
+            "0.02696, 0.02696, 0.02697, 0.02697, 0.02696, 0.02697", \
+            "0.02915, 0.02914, 0.02914, 0.02914, 0.02914, 0.02914" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02571, 0.0256, 0.02561, 0.02578, 0.02577, 0.02577", \
-            "0.02532, 0.02535, 0.02511, 0.02507, 0.02507, 0.02507", \
+            "0.02554, 0.0256, 0.02561, 0.02578, 0.02577, 0.02577", \
+            "0.0253, 0.0253, 0.02511, 0.02507, 0.02507, 0.02507", \
             "0.02538, 0.02538, 0.02543, 0.02555, 0.02556, 0.02556", \
             "0.02667, 0.02667, 0.02667, 0.02666, 0.02666, 0.02667", \
-            "0.02881, 0.02882, 0.02881, 0.02881, 0.02882, 0.02882" \
+            "0.02882, 0.02882, 0.02882, 0.02882, 0.02882, 0.02882" \
           );
         }
       }
@@ -288,10 +288,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
       fall_capacitance_range (0.004365, 0.004365);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001303");
+          values ("0.001302");
         }
         fall_power (scalar) {
-          values ("0.009134");
+          values ("0.009133");
         }
       }
     }

@@ -233,22 +233,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01419, 0.01543, 0.01639, 0.01668, 0.01696, 0.01699", \
-            "0.0137, 0.01455, 0.01563, 0.01599, 0.01617, 0.01623", \
+            "0.01422, 0.01543, 0.01639, 0.01668, 0.01696, 0.01699", \
+            "0.0137, 0.01455, 0.01563, 0.01599, 0.01617, 0.01622", \
             "0.01398, 0.01435, 0.01531, 0.01618, 0.01658, 0.01673", \
             "0.01838, 0.01786, 0.01807, 0.01877, 0.01935, 0.01966", \
-            "0.02572, 0.02407, 0.02359, 0.02393, 0.02447, 0.02484" \
+            "0.02572, 0.02407, 0.02359, 0.02394, 0.02447, 0.02484" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0206, 0.02174, 0.02268, 0.02229, 0.02247, 0.019", \
-            "0.02006, 0.02106, 0.02211, 0.02264, 0.02228, 0.02205", \
-            "0.02046, 0.02089, 0.02196, 0.02289, 0.02304, 0.02269", \
-            "0.02542, 0.02451, 0.02481, 0.02559, 0.02604, 0.02601", \
-            "0.03312, 0.03091, 0.03028, 0.03077, 0.03127, 0.03144" \
+            "0.02053, 0.02174, 0.02268, 0.02296, 0.02239, 0.02224", \
+            "0.02006, 0.02106, 0.02211, 0.02227, 0.02219, 0.02187", \
+            "0.02047, 0.0209, 0.022, 0.02285, 0.02297, 0.02272", \
+            "0.02544, 0.02451, 0.02481, 0.02559, 0.026, 0.02594", \
+            "0.03313, 0.0309, 0.03028, 0.03077, 0.03128, 0.0314" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03351, 0.03329, 0.03329, 0.03349, 0.03339, 0.03339", \
-            "0.03303, 0.03303, 0.03318, 0.03332, 0.03333, 0.03334", \
-            "0.03374, 0.03371, 0.03364, 0.0337, 0.0337, 0.0337", \
+            "0.03333, 0.0333, 0.03329, 0.03349, 0.03339, 0.03339", \
+            "0.03311, 0.03311, 0.03318, 0.03332, 0.03333, 0.03334", \
+            "0.0337, 0.03371, 0.03364, 0.0337, 0.0337, 0.0337", \
             "0.03754, 0.03752, 0.03752, 0.03755, 0.03755, 0.03755", \
-            "0.04338, 0.04335, 0.0433, 0.04331, 0.0433, 0.0433" \
+            "0.04336, 0.04334, 0.04331, 0.0433, 0.0433, 0.0433" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03297, 0.0328, 0.03308, 0.033, 0.03286, 0.03286", \
-            "0.03253, 0.0325, 0.0324, 0.03249, 0.03249, 0.03249", \
+            "0.03279, 0.0328, 0.03274, 0.033, 0.03286, 0.03286", \
+            "0.03254, 0.03253, 0.0324, 0.03249, 0.03249, 0.03249", \
             "0.03314, 0.03314, 0.03314, 0.03304, 0.03303, 0.03303", \
             "0.03691, 0.03691, 0.03692, 0.03691, 0.03691, 0.03691", \
-            "0.04263, 0.04262, 0.04266, 0.04267, 0.04269, 0.04268" \
+            "0.04263, 0.04264, 0.04265, 0.04268, 0.04268, 0.04268" \
           );
         }
       }
@@ -288,7 +288,7 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
       fall_capacitance_range (0.004578, 0.004579);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001169");
+          values ("0.001168");
         }
         fall_power (scalar) {
           values ("0.01155");

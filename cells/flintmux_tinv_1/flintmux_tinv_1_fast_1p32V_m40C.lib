@@ -233,21 +233,21 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006367, 0.006709, 0.00711, 0.007224, 0.006555, 0.00686", \
-            "0.00639, 0.006424, 0.006666, 0.007072, 0.007077, 0.007208", \
-            "0.007954, 0.007589, 0.007151, 0.006993, 0.007099, 0.007146", \
-            "0.01567, 0.01463, 0.01262, 0.01055, 0.009031, 0.00811", \
-            "0.02649, 0.02502, 0.02178, 0.01778, 0.01411, 0.01167" \
+            "0.006326, 0.006707, 0.00706, 0.007223, 0.006864, 0.006859", \
+            "0.006399, 0.006429, 0.006686, 0.007012, 0.007152, 0.007207", \
+            "0.007958, 0.007594, 0.007151, 0.007013, 0.007079, 0.007145", \
+            "0.01567, 0.01463, 0.01262, 0.01055, 0.009032, 0.008249", \
+            "0.02649, 0.02502, 0.02177, 0.01778, 0.01411, 0.01167" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.00157, -0.001176, -0.000849, -0.0007386, -0.0006995, -0.0006916", \
-            "-0.001634, -0.001532, -0.001175, -0.0008886, -0.0007709, -0.000726", \
-            "-0.0001877, -0.0005607, -0.0009016, -0.0008932, -0.0007977, -0.0007401", \
-            "0.00746, 0.006303, 0.0041, 0.002093, 0.000813, 0.0001955", \
+            "-0.001564, -0.001168, -0.0008514, -0.0007386, -0.0006996, -0.0006916", \
+            "-0.001637, -0.001532, -0.001175, -0.0008886, -0.0007709, -0.000726", \
+            "-0.000188, -0.0005607, -0.0009016, -0.0008932, -0.0007977, -0.00074", \
+            "0.00746, 0.006303, 0.0041, 0.002093, 0.0008133, 0.0001955", \
             "0.01826, 0.01665, 0.01301, 0.008717, 0.005234, 0.003123" \
           );
         }
@@ -258,22 +258,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01626, 0.01625, 0.01606, 0.01625, 0.01644, 0.01644", \
-            "0.01645, 0.01647, 0.01669, 0.01669, 0.01678, 0.01678", \
-            "0.01841, 0.01839, 0.0184, 0.01861, 0.01861, 0.01861", \
+            "0.01617, 0.01618, 0.01619, 0.01625, 0.01644, 0.01644", \
+            "0.01645, 0.01644, 0.01669, 0.01669, 0.01678, 0.01678", \
+            "0.01841, 0.01841, 0.0184, 0.01861, 0.01861, 0.01861", \
             "0.02776, 0.02775, 0.02775, 0.02774, 0.02774, 0.02774", \
-            "0.04079, 0.04077, 0.04076, 0.04076, 0.04076, 0.04076" \
+            "0.04079, 0.04078, 0.04077, 0.04076, 0.04076, 0.04076" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01288, 0.01283, 0.01289, 0.01271, 0.01294, 0.01292", \
-            "0.01311, 0.01311, 0.01308, 0.01305, 0.01324, 0.01324", \
+            "0.01282, 0.01283, 0.01281, 0.01271, 0.01294, 0.01292", \
+            "0.0131, 0.0131, 0.01309, 0.01305, 0.01324, 0.01324", \
             "0.01506, 0.01506, 0.01506, 0.01502, 0.01531, 0.01531", \
             "0.02435, 0.02436, 0.02436, 0.0244, 0.02439, 0.02439", \
-            "0.03733, 0.03733, 0.03734, 0.03735, 0.03736, 0.03736" \
+            "0.03733, 0.03734, 0.03735, 0.03736, 0.03736, 0.03736" \
           );
         }
       }

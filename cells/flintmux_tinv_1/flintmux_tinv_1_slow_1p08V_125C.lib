@@ -233,22 +233,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004278, 0.004451, 0.004564, 0.004551, 0.004567, 0.004569", \
-            "0.003984, 0.004158, 0.004405, 0.004506, 0.003701, 0.002899", \
-            "0.004023, 0.00404, 0.004208, 0.004397, 0.004191, 0.004051", \
-            "0.004868, 0.004661, 0.004424, 0.004347, 0.004337, 0.004488", \
-            "0.006291, 0.00586, 0.005255, 0.004785, 0.00453, 0.004462" \
+            "0.004248, 0.004451, 0.004564, 0.004408, 0.004567, 0.004569", \
+            "0.003984, 0.004157, 0.004406, 0.004535, 0.004541, 0.004555", \
+            "0.004023, 0.004045, 0.004202, 0.004386, 0.004504, 0.004546", \
+            "0.00487, 0.004663, 0.004421, 0.004348, 0.004413, 0.004487", \
+            "0.006289, 0.005864, 0.005252, 0.004783, 0.004575, 0.004539" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0006337, -0.0004406, -0.0003485, -0.0003072, -0.0003021, -0.0002983", \
-            "-0.000914, -0.0007047, -0.0004538, -0.0003491, -0.0003104, -0.0002959", \
+            "-0.0006205, -0.0004406, -0.0003485, -0.0003072, -0.0003021, -0.0002983", \
+            "-0.000914, -0.0007036, -0.0004538, -0.0003491, -0.0003104, -0.0002959", \
             "-0.000909, -0.0008585, -0.0006509, -0.0004537, -0.0003559, -0.0003164", \
-            "-0.00001934, -0.0002264, -0.0004567, -0.0004902, -0.0004141, -0.0003567", \
-            "0.001455, 0.00105, 0.0004232, -0.00003848, -0.0002261, -0.0002676" \
+            "-0.00001933, -0.0002264, -0.0004567, -0.0004899, -0.0004141, -0.0003567", \
+            "0.001455, 0.00105, 0.0004232, -0.00003859, -0.0002261, -0.0002676" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01036, 0.0103, 0.01033, 0.01022, 0.01022, 0.01022", \
-            "0.01013, 0.01008, 0.01002, 0.01004, 0.01005, 0.01005", \
+            "0.01033, 0.0103, 0.01033, 0.01022, 0.01022, 0.01022", \
+            "0.01011, 0.01008, 0.01001, 0.01004, 0.01005, 0.01004", \
             "0.0102, 0.0102, 0.01021, 0.0102, 0.0102, 0.0102", \
             "0.01119, 0.01119, 0.01118, 0.01118, 0.01118, 0.01118", \
-            "0.0128, 0.01279, 0.01279, 0.01279, 0.01279, 0.01279" \
+            "0.0128, 0.0128, 0.01279, 0.01279, 0.01279, 0.01279" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008379, 0.008322, 0.008309, 0.008205, 0.008169, 0.008168", \
-            "0.008135, 0.008109, 0.008058, 0.008057, 0.008057, 0.008057", \
+            "0.008331, 0.008322, 0.008309, 0.008205, 0.008169, 0.008168", \
+            "0.008113, 0.008107, 0.008059, 0.008057, 0.008057, 0.008057", \
             "0.008203, 0.008204, 0.008211, 0.008246, 0.008246, 0.008246", \
             "0.009184, 0.009185, 0.009186, 0.009185, 0.009185, 0.009184", \
-            "0.01078, 0.01078, 0.01079, 0.01079, 0.01078, 0.01078" \
+            "0.01078, 0.01078, 0.01078, 0.01078, 0.01078, 0.01078" \
           );
         }
       }

@@ -233,22 +233,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005236, 0.005506, 0.005722, 0.005742, 0.005494, 0.005773", \
-            "0.004971, 0.005123, 0.00544, 0.00562, 0.005763, 0.004354", \
-            "0.005346, 0.005265, 0.005279, 0.005486, 0.005643, 0.005297", \
-            "0.007778, 0.007282, 0.006552, 0.005998, 0.005772, 0.005623", \
-            "0.01146, 0.01062, 0.009154, 0.007764, 0.006771, 0.006292" \
+            "0.005201, 0.005505, 0.005722, 0.005669, 0.005494, 0.005772", \
+            "0.004979, 0.00512, 0.00544, 0.005665, 0.005763, 0.005738", \
+            "0.00535, 0.005265, 0.005273, 0.00547, 0.005643, 0.005715", \
+            "0.007782, 0.007284, 0.006548, 0.005995, 0.005772, 0.005744", \
+            "0.01146, 0.01062, 0.009158, 0.007765, 0.006771, 0.006291" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.00104, -0.0007412, -0.0005624, -0.0005066, -0.000484, -0.0004789", \
-            "-0.001331, -0.001124, -0.0007751, -0.0005891, -0.0005176, -0.0004918", \
-            "-0.001021, -0.001079, -0.000971, -0.0007401, -0.0005924, -0.0005282", \
-            "0.001414, 0.0008981, 0.0001567, -0.0003092, -0.0004527, -0.0004715", \
-            "0.005113, 0.004264, 0.002729, 0.001344, 0.00046, 0.00005326" \
+            "-0.001029, -0.0007411, -0.0005624, -0.0005066, -0.000484, -0.0004789", \
+            "-0.001332, -0.001124, -0.0007751, -0.0005891, -0.0005177, -0.0004918", \
+            "-0.001022, -0.001079, -0.000971, -0.0007401, -0.0005924, -0.0005282", \
+            "0.001414, 0.0008981, 0.0001567, -0.0003094, -0.0004532, -0.0004715", \
+            "0.005113, 0.004263, 0.002729, 0.001344, 0.00046, 0.00005326" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01308, 0.013, 0.01296, 0.01282, 0.01313, 0.01313", \
-            "0.01291, 0.01292, 0.0129, 0.01294, 0.01295, 0.01295", \
-            "0.01336, 0.01337, 0.01341, 0.01337, 0.01337, 0.01338", \
+            "0.01302, 0.013, 0.01296, 0.01282, 0.01313, 0.01313", \
+            "0.01289, 0.01291, 0.0129, 0.01294, 0.01294, 0.01295", \
+            "0.01337, 0.01337, 0.01341, 0.01337, 0.01337, 0.01338", \
             "0.01624, 0.01624, 0.01625, 0.01623, 0.01623, 0.01623", \
-            "0.02051, 0.02051, 0.02051, 0.02051, 0.0205, 0.0205" \
+            "0.02052, 0.02051, 0.02051, 0.0205, 0.0205, 0.0205" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01044, 0.01045, 0.01032, 0.01032, 0.01032, 0.01033", \
-            "0.01025, 0.01024, 0.01028, 0.01022, 0.01023, 0.01023", \
+            "0.01038, 0.01039, 0.01038, 0.01032, 0.01032, 0.01032", \
+            "0.01025, 0.01026, 0.01028, 0.01022, 0.01023, 0.01023", \
             "0.01074, 0.01074, 0.01073, 0.0107, 0.0107, 0.0107", \
             "0.01359, 0.01359, 0.01359, 0.01359, 0.01359, 0.01359", \
-            "0.01784, 0.01784, 0.01784, 0.01785, 0.01784, 0.01784" \
+            "0.01783, 0.01784, 0.01784, 0.01784, 0.01784, 0.01784" \
           );
         }
       }

@@ -233,21 +233,21 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1073, 0.1087, 0.1114, 0.1144, 0.09849, 0.04382", \
-            "0.1043, 0.1058, 0.1072, 0.1116, 0.1126, 0.102", \
-            "0.1274, 0.1221, 0.1158, 0.1127, 0.1122, 0.1013", \
-            "0.2609, 0.2466, 0.2135, 0.1764, 0.1493, 0.134", \
-            "0.4482, 0.4291, 0.3807, 0.3096, 0.2412, 0.1967" \
+            "0.1059, 0.1088, 0.1104, 0.1114, 0.1106, 0.1099", \
+            "0.1046, 0.1056, 0.1076, 0.1112, 0.1126, 0.1121", \
+            "0.1272, 0.1219, 0.1159, 0.1128, 0.1122, 0.1126", \
+            "0.2609, 0.2464, 0.2135, 0.1763, 0.1493, 0.1349", \
+            "0.4479, 0.429, 0.3806, 0.3095, 0.2413, 0.1973" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.002081, 0.0005076, 0.0003638, 0.001834, 0.002719, 0.002873", \
-            "-0.003839, -0.003015, -0.0006434, 0.0003405, 0.0009818, 0.00128", \
-            "0.01397, 0.009645, 0.004975, 0.003442, 0.002717, 0.002456", \
-            "0.1454, 0.129, 0.09375, 0.05777, 0.0338, 0.0213", \
+            "-0.001475, 0.0003815, 0.00144, 0.00183, 0.002715, 0.00287", \
+            "-0.003955, -0.002929, -0.0006493, 0.0003374, 0.0009781, 0.001277", \
+            "0.014, 0.009631, 0.004969, 0.003437, 0.002713, 0.002452", \
+            "0.1453, 0.1289, 0.09373, 0.05776, 0.0338, 0.0213", \
             "0.3318, 0.31, 0.2556, 0.1808, 0.115, 0.07541" \
           );
         }
@@ -258,22 +258,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07057, 0.07065, 0.06912, 0.0712, 0.07149, 0.07158", \
-            "0.07036, 0.07074, 0.07102, 0.0718, 0.07214, 0.07317", \
-            "0.07709, 0.07632, 0.07617, 0.07573, 0.0759, 0.07611", \
-            "0.1065, 0.1032, 0.1011, 0.1006, 0.1006, 0.1008", \
-            "0.1426, 0.1402, 0.1367, 0.1351, 0.1344, 0.1344" \
+            "0.07004, 0.07067, 0.07094, 0.07119, 0.07148, 0.07157", \
+            "0.07027, 0.07078, 0.071, 0.07179, 0.07213, 0.07315", \
+            "0.07714, 0.0763, 0.07616, 0.07571, 0.07588, 0.07609", \
+            "0.1065, 0.1032, 0.101, 0.1006, 0.1006, 0.1008", \
+            "0.1426, 0.1402, 0.1367, 0.1351, 0.1344, 0.1343" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0591, 0.05937, 0.05888, 0.05915, 0.05955, 0.05968", \
-            "0.05889, 0.05935, 0.05989, 0.05914, 0.05942, 0.05955", \
-            "0.06327, 0.06379, 0.06418, 0.0645, 0.06475, 0.06489", \
-            "0.08641, 0.08704, 0.08766, 0.08805, 0.08829, 0.08842", \
-            "0.1198, 0.1205, 0.1213, 0.1218, 0.1222, 0.1223" \
+            "0.05875, 0.05937, 0.05899, 0.05915, 0.05955, 0.05967", \
+            "0.05883, 0.05924, 0.05983, 0.05914, 0.05941, 0.05954", \
+            "0.06327, 0.06376, 0.06418, 0.0645, 0.06475, 0.06488", \
+            "0.08632, 0.08697, 0.08763, 0.08804, 0.08829, 0.08841", \
+            "0.1197, 0.1204, 0.1212, 0.1218, 0.1221, 0.1223" \
           );
         }
       }

@@ -233,22 +233,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06554, 0.06709, 0.06789, 0.02058, -0.1542, 0.07001", \
-            "0.06312, 0.06485, 0.06674, 0.06873, 0.06159, 0.05473", \
-            "0.0627, 0.06398, 0.06615, 0.06754, 0.06647, 0.06971", \
-            "0.07309, 0.07081, 0.06894, 0.06857, 0.06925, 0.06992", \
-            "0.09605, 0.09049, 0.0816, 0.07534, 0.07245, 0.07089" \
+            "0.06467, 0.06708, 0.06787, 0.06747, 0.07019, 0.06999", \
+            "0.06321, 0.06491, 0.06651, 0.06871, 0.06936, 0.07001", \
+            "0.0628, 0.06395, 0.06605, 0.06753, 0.06881, 0.06969", \
+            "0.07295, 0.07081, 0.06887, 0.06857, 0.06923, 0.0699", \
+            "0.09587, 0.09037, 0.08153, 0.07531, 0.07242, 0.07156" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.001787, 0.003324, 0.003584, 0.004374, 0.004257, 0.004452", \
-            "-0.0003586, 0.0009767, 0.002082, 0.002896, 0.003281, 0.003522", \
-            "-0.001069, -0.0003027, 0.0012, 0.002392, 0.003021, 0.003361", \
-            "0.008336, 0.006423, 0.004289, 0.003468, 0.003414, 0.003527", \
-            "0.03075, 0.02557, 0.0171, 0.01062, 0.00718, 0.005692" \
+            "0.00221, 0.003319, 0.003579, 0.004369, 0.004253, 0.004447", \
+            "-0.0003145, 0.001013, 0.002075, 0.002892, 0.003276, 0.003518", \
+            "-0.001088, -0.0003144, 0.001194, 0.002387, 0.003016, 0.003357", \
+            "0.008287, 0.006394, 0.004276, 0.00346, 0.003409, 0.003522", \
+            "0.03068, 0.02552, 0.01707, 0.01062, 0.007173, 0.005686" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04416, 0.04482, 0.04518, 0.04572, 0.04616, 0.04649", \
-            "0.04316, 0.04381, 0.04438, 0.04495, 0.04537, 0.04571", \
-            "0.04363, 0.04411, 0.04464, 0.04494, 0.04529, 0.04559", \
-            "0.04754, 0.04721, 0.04718, 0.04759, 0.04798, 0.04829", \
-            "0.05329, 0.05228, 0.05176, 0.05177, 0.05204, 0.05231" \
+            "0.04386, 0.04482, 0.04517, 0.04571, 0.04615, 0.04648", \
+            "0.04303, 0.04388, 0.04437, 0.04494, 0.04536, 0.0457", \
+            "0.04357, 0.04409, 0.04463, 0.04493, 0.04528, 0.04558", \
+            "0.04751, 0.04719, 0.04716, 0.04757, 0.04796, 0.04827", \
+            "0.05328, 0.05225, 0.05176, 0.05174, 0.05202, 0.0523" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03817, 0.03901, 0.03802, 0.03873, 0.03884, 0.03902", \
-            "0.03761, 0.03778, 0.03789, 0.03796, 0.03818, 0.03836", \
-            "0.03764, 0.03794, 0.03839, 0.03874, 0.03899, 0.03918", \
-            "0.03982, 0.04018, 0.04061, 0.04093, 0.04115, 0.04133", \
-            "0.04388, 0.04421, 0.0446, 0.04497, 0.04523, 0.04541" \
+            "0.03793, 0.039, 0.03833, 0.03873, 0.03883, 0.03901", \
+            "0.03764, 0.03781, 0.03788, 0.03795, 0.03817, 0.03836", \
+            "0.03762, 0.03792, 0.03838, 0.03873, 0.03898, 0.03917", \
+            "0.03976, 0.04014, 0.04059, 0.04092, 0.04115, 0.04133", \
+            "0.04381, 0.04416, 0.04458, 0.04495, 0.04522, 0.0454" \
           );
         }
       }
@@ -291,7 +291,7 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ("-0.02429");
         }
         fall_power (scalar) {
-          values ("0.02486");
+          values ("0.02487");
         }
       }
     }

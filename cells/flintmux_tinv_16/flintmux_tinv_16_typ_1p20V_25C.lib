@@ -233,22 +233,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08439, 0.08574, 0.08624, 0.09243, 0.08574, -0.01746", \
-            "0.08156, 0.08265, 0.08582, 0.08888, 0.0902, 0.09144", \
-            "0.08374, 0.08349, 0.08448, 0.08702, 0.08841, 0.08542", \
-            "0.1214, 0.1145, 0.1037, 0.09587, 0.09206, 0.08998", \
-            "0.1819, 0.1713, 0.1488, 0.1254, 0.1092, 0.1007" \
+            "0.08339, 0.08573, 0.08622, 0.08793, 0.08572, 0.08803", \
+            "0.08118, 0.08277, 0.0858, 0.08891, 0.09018, 0.09142", \
+            "0.08361, 0.08357, 0.08453, 0.0869, 0.08839, 0.0892", \
+            "0.1213, 0.1145, 0.1036, 0.09585, 0.09223, 0.09105", \
+            "0.1817, 0.1712, 0.1488, 0.1254, 0.1094, 0.1013" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0003392, 0.002119, 0.00245, 0.003344, 0.003573, 0.003722", \
-            "-0.00252, -0.001032, 0.0007599, 0.002107, 0.0026, 0.002846", \
-            "-0.0008885, -0.0008981, 0.00003515, 0.001132, 0.001845, 0.002199", \
-            "0.03394, 0.02725, 0.017, 0.009939, 0.006341, 0.004783", \
-            "0.09388, 0.08279, 0.05986, 0.03727, 0.02234, 0.01462" \
+            "0.0008352, 0.002115, 0.002445, 0.00334, 0.003569, 0.003718", \
+            "-0.002395, -0.0009428, 0.0007557, 0.002103, 0.002596, 0.002842", \
+            "-0.0009214, -0.0009095, 0.00002973, 0.001128, 0.001841, 0.002196", \
+            "0.03388, 0.02722, 0.01699, 0.009933, 0.006339, 0.004779", \
+            "0.09383, 0.08276, 0.05985, 0.03725, 0.02233, 0.01462" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0564, 0.05659, 0.05732, 0.0574, 0.05767, 0.05806", \
-            "0.05527, 0.05603, 0.05713, 0.05679, 0.05717, 0.05746", \
-            "0.05714, 0.05727, 0.05778, 0.05858, 0.05904, 0.05935", \
-            "0.06717, 0.0658, 0.06515, 0.06525, 0.06546, 0.06567", \
-            "0.08084, 0.0785, 0.07705, 0.07651, 0.07652, 0.0767" \
+            "0.056, 0.05676, 0.05731, 0.05739, 0.05766, 0.05805", \
+            "0.05515, 0.05593, 0.05712, 0.05678, 0.05716, 0.05744", \
+            "0.05709, 0.05725, 0.05777, 0.05857, 0.05903, 0.05934", \
+            "0.06714, 0.06578, 0.06513, 0.06523, 0.06544, 0.06566", \
+            "0.08082, 0.07849, 0.077, 0.07652, 0.0765, 0.07668" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04782, 0.04819, 0.0477, 0.04804, 0.0482, 0.04834", \
-            "0.04691, 0.04729, 0.04748, 0.04726, 0.04744, 0.04758", \
-            "0.04787, 0.04827, 0.04863, 0.04883, 0.04902, 0.04915", \
-            "0.05468, 0.05513, 0.05559, 0.05592, 0.05612, 0.05626", \
-            "0.06546, 0.06596, 0.06646, 0.06687, 0.06714, 0.06729" \
+            "0.04754, 0.04818, 0.04777, 0.04804, 0.0482, 0.04834", \
+            "0.04697, 0.04725, 0.04747, 0.04725, 0.04744, 0.04758", \
+            "0.04785, 0.04825, 0.04862, 0.04883, 0.04901, 0.04915", \
+            "0.05462, 0.05508, 0.05557, 0.05591, 0.05612, 0.05626", \
+            "0.06537, 0.06588, 0.06642, 0.06684, 0.06713, 0.06729" \
           );
         }
       }

@@ -233,20 +233,20 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0193, 0.02052, 0.02193, 0.02236, 0.02284, 0.02227", \
-            "0.01994, 0.01983, 0.02059, 0.02135, 0.02225, 0.02233", \
-            "0.0268, 0.02506, 0.02293, 0.02213, 0.02205, 0.02223", \
-            "0.05916, 0.05456, 0.04598, 0.03719, 0.03065, 0.02704", \
-            "0.104, 0.09769, 0.08407, 0.06743, 0.05205, 0.04154" \
+            "0.01907, 0.02051, 0.02173, 0.02235, 0.02121, 0.02226", \
+            "0.01996, 0.01987, 0.02067, 0.02157, 0.02195, 0.02233", \
+            "0.02682, 0.02505, 0.02293, 0.02205, 0.02213, 0.02222", \
+            "0.05917, 0.05457, 0.046, 0.03722, 0.03065, 0.02716", \
+            "0.104, 0.09769, 0.08404, 0.06741, 0.05204, 0.04172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.006018, -0.004511, -0.003274, -0.002907, -0.002746, -0.002744", \
-            "-0.00566, -0.005444, -0.004304, -0.003348, -0.002969, -0.002827", \
-            "0.0008201, -0.001042, -0.002785, -0.003076, -0.00291, -0.002789", \
+            "-0.005978, -0.004439, -0.003292, -0.002907, -0.002746, -0.002744", \
+            "-0.005662, -0.005455, -0.004301, -0.003348, -0.002969, -0.002827", \
+            "0.0008216, -0.001045, -0.002785, -0.003076, -0.00291, -0.002789", \
             "0.03294, 0.0278, 0.01826, 0.009665, 0.004118, 0.00136", \
             "0.0777, 0.07068, 0.05529, 0.03717, 0.02255, 0.01365" \
           );
@@ -258,22 +258,22 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04238, 0.04224, 0.0416, 0.04235, 0.04249, 0.04249", \
-            "0.04241, 0.04239, 0.04261, 0.04311, 0.04321, 0.04321", \
-            "0.04497, 0.04493, 0.04498, 0.04502, 0.04502, 0.04502", \
-            "0.05745, 0.05741, 0.05738, 0.05737, 0.05736, 0.05736", \
-            "0.07537, 0.07508, 0.07502, 0.07501, 0.07498, 0.07498" \
+            "0.04215, 0.04219, 0.04214, 0.04235, 0.04249, 0.04249", \
+            "0.04239, 0.0424, 0.04259, 0.04311, 0.04321, 0.0432", \
+            "0.04493, 0.04492, 0.04498, 0.04502, 0.04502, 0.04501", \
+            "0.05745, 0.0574, 0.05738, 0.05737, 0.05736, 0.05736", \
+            "0.07511, 0.07507, 0.07501, 0.07499, 0.07499, 0.07498" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0309, 0.03069, 0.03073, 0.03069, 0.03076, 0.03088", \
-            "0.03094, 0.03091, 0.03107, 0.03104, 0.03105, 0.03105", \
-            "0.03343, 0.03342, 0.03344, 0.03362, 0.0334, 0.03341", \
+            "0.0307, 0.0307, 0.03069, 0.03069, 0.03076, 0.03088", \
+            "0.03092, 0.03092, 0.03102, 0.03104, 0.03105, 0.03105", \
+            "0.03343, 0.03344, 0.03344, 0.03362, 0.0334, 0.03341", \
             "0.04578, 0.0458, 0.04581, 0.04582, 0.04579, 0.04579", \
-            "0.06327, 0.06331, 0.06335, 0.06337, 0.06338, 0.06339" \
+            "0.06328, 0.06331, 0.06334, 0.06336, 0.06337, 0.06337" \
           );
         }
       }

@@ -233,22 +233,22 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01257, 0.01323, 0.01359, 0.01411, -0.0004405, -0.01383", \
-            "0.01167, 0.01224, 0.01316, 0.01364, 0.01097, 0.008423", \
-            "0.01211, 0.01205, 0.01255, 0.01308, 0.009947, 0.0137", \
-            "0.01607, 0.01498, 0.01375, 0.01323, 0.01333, 0.01307", \
-            "0.02241, 0.02029, 0.01745, 0.01529, 0.01404, 0.01388" \
+            "0.01242, 0.01323, 0.01359, 0.01384, 0.0131, 0.01306", \
+            "0.01169, 0.01225, 0.01317, 0.01362, 0.01364, 0.0137", \
+            "0.01212, 0.01208, 0.01251, 0.01312, 0.01356, 0.0137", \
+            "0.01608, 0.01498, 0.01376, 0.01324, 0.01333, 0.01351", \
+            "0.02242, 0.02031, 0.01746, 0.01529, 0.01419, 0.01388" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.002761, -0.001929, -0.001589, -0.001466, -0.001433, -0.00142", \
-            "-0.003566, -0.002806, -0.001913, -0.001557, -0.001427, -0.001379", \
-            "-0.003225, -0.003162, -0.002524, -0.001882, -0.001565, -0.001437", \
-            "0.0009365, -0.0001457, -0.001345, -0.001729, -0.00162, -0.001493", \
-            "0.007473, 0.00551, 0.002593, 0.0004109, -0.0006246, -0.0009736" \
+            "-0.002708, -0.001929, -0.001589, -0.001466, -0.001433, -0.00142", \
+            "-0.00357, -0.002807, -0.001913, -0.001557, -0.001427, -0.001379", \
+            "-0.003224, -0.003162, -0.002524, -0.001882, -0.001565, -0.001437", \
+            "0.0009365, -0.0001457, -0.001345, -0.001728, -0.00162, -0.001493", \
+            "0.007474, 0.005511, 0.002593, 0.0004109, -0.0006246, -0.0009736" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02608, 0.02591, 0.02596, 0.02583, 0.02585, 0.02585", \
-            "0.02562, 0.02572, 0.02558, 0.02542, 0.02543, 0.02543", \
-            "0.02574, 0.02573, 0.02579, 0.02578, 0.02578, 0.02579", \
+            "0.02597, 0.02591, 0.02596, 0.02583, 0.02585, 0.02585", \
+            "0.02565, 0.02569, 0.02558, 0.02542, 0.02543, 0.02543", \
+            "0.02574, 0.02573, 0.02579, 0.02578, 0.02578, 0.02578", \
             "0.02704, 0.02704, 0.02704, 0.02704, 0.02704, 0.02704", \
-            "0.02924, 0.02922, 0.02922, 0.02922, 0.02921, 0.02921" \
+            "0.02923, 0.02922, 0.02922, 0.02921, 0.02921, 0.02921" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01941, 0.01927, 0.0192, 0.01925, 0.01926, 0.01927", \
-            "0.01896, 0.01901, 0.01886, 0.01879, 0.01879, 0.0188", \
-            "0.01903, 0.01904, 0.01906, 0.01912, 0.01913, 0.01913", \
+            "0.01928, 0.01927, 0.0192, 0.01925, 0.01926, 0.01927", \
+            "0.01896, 0.01895, 0.01886, 0.01879, 0.01879, 0.0188", \
+            "0.01904, 0.01904, 0.01906, 0.01912, 0.01913, 0.01913", \
             "0.02033, 0.02033, 0.02033, 0.02033, 0.02033, 0.02034", \
-            "0.02246, 0.02246, 0.02249, 0.02249, 0.02248, 0.02248" \
+            "0.02247, 0.02248, 0.02248, 0.02248, 0.02248, 0.02248" \
           );
         }
       }

@@ -233,21 +233,21 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01559, 0.0166, 0.01734, 0.01691, 0.01669, 0.01756", \
-            "0.015, 0.0154, 0.01646, 0.01737, 0.0176, 0.01771", \
-            "0.01681, 0.01631, 0.01607, 0.01658, 0.01721, 0.01749", \
-            "0.02755, 0.02516, 0.02183, 0.01925, 0.01808, 0.0178", \
-            "0.04336, 0.03948, 0.03298, 0.02695, 0.02231, 0.02009" \
+            "0.01542, 0.0166, 0.01734, 0.01732, 0.01669, 0.01756", \
+            "0.01498, 0.01538, 0.01646, 0.01711, 0.0176, 0.01771", \
+            "0.01683, 0.01631, 0.0161, 0.01665, 0.01721, 0.01749", \
+            "0.02756, 0.02516, 0.02182, 0.01927, 0.01808, 0.0178", \
+            "0.04335, 0.03946, 0.033, 0.02695, 0.02255, 0.02032" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.004193, -0.002943, -0.002314, -0.002114, -0.002042, -0.002024", \
-            "-0.004909, -0.00421, -0.002994, -0.00236, -0.002124, -0.002039", \
-            "-0.003225, -0.003667, -0.003493, -0.002795, -0.002338, -0.002138", \
-            "0.007538, 0.005067, 0.001641, -0.0005763, -0.001447, -0.0017", \
+            "-0.004145, -0.002967, -0.002314, -0.002114, -0.002042, -0.002024", \
+            "-0.004903, -0.004209, -0.002994, -0.00236, -0.002124, -0.002039", \
+            "-0.003228, -0.003667, -0.003493, -0.002795, -0.002338, -0.002138", \
+            "0.007538, 0.005067, 0.001641, -0.0005766, -0.001447, -0.0017", \
             "0.02339, 0.01951, 0.0127, 0.00661, 0.002645, 0.0007193" \
           );
         }
@@ -258,22 +258,22 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03361, 0.03357, 0.03329, 0.03311, 0.03334, 0.03345", \
-            "0.03322, 0.03319, 0.03337, 0.03349, 0.0335, 0.03351", \
-            "0.03381, 0.0338, 0.03369, 0.03382, 0.03382, 0.03383", \
+            "0.03344, 0.03342, 0.03329, 0.03311, 0.03334, 0.03345", \
+            "0.03321, 0.03317, 0.03337, 0.03349, 0.0335, 0.03351", \
+            "0.0338, 0.0338, 0.03369, 0.03382, 0.03382, 0.03383", \
             "0.03763, 0.03761, 0.03762, 0.03765, 0.03765, 0.03765", \
-            "0.04351, 0.04344, 0.04342, 0.04339, 0.0434, 0.0434" \
+            "0.04345, 0.04343, 0.04341, 0.0434, 0.0434, 0.0434" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02466, 0.02445, 0.02497, 0.02457, 0.0246, 0.0246", \
-            "0.02428, 0.02423, 0.02414, 0.02424, 0.02426, 0.02426", \
+            "0.02449, 0.02449, 0.02451, 0.02457, 0.0246, 0.0246", \
+            "0.02424, 0.02423, 0.02414, 0.02424, 0.02426, 0.02426", \
             "0.02483, 0.02483, 0.02484, 0.0249, 0.02489, 0.02489", \
             "0.0286, 0.0286, 0.02861, 0.02862, 0.02862, 0.02862", \
-            "0.03432, 0.03433, 0.03433, 0.03436, 0.03435, 0.03436" \
+            "0.03432, 0.03434, 0.03435, 0.03436, 0.03436, 0.03436" \
           );
         }
       }

@@ -212,6 +212,20 @@ def _ci_time() -> tuple[bool, str]:
     return s <= CI_GOAL_S, f"{s} s ({t['commit']}, {t['date']})", (str(s),)
 
 
+CONTEXT = ROOT / "reports" / "liberty_in_context.md"
+CONTEXT_GOAL_PCT = 5.0
+
+
+def _x16_in_context() -> tuple[bool, str, tuple[str, ...]]:
+    """Worst |Liberty - simulated| of the x16 cells behind a real kit inverter (bench.in_context)."""
+    if not CONTEXT.is_file():
+        raise FlowError(f"{CONTEXT} missing: run python -m bench.in_context")
+    m = re.search(r"^- x16 cells: worst \|error\| ([\d.]+) %", CONTEXT.read_text(), re.M)
+    if not m:
+        raise FlowError(f"{CONTEXT}: no '- x16 cells: worst |error| N %' line")
+    return float(m.group(1)) <= CONTEXT_GOAL_PCT, f"{m.group(1)} %", (m.group(1),)
+
+
 def _slice_keys_read() -> tuple[bool, str]:
     """Every [slice] key of the template read by a slice generator (SOW item 1)."""
     from flintmux.layout.template import load as load_template
@@ -267,6 +281,9 @@ def _goals() -> list[Goal]:
                                   _drive(cell)))
     g.append(Goal("CI time on 2 cores", r"^CI time on 2 cores", f"<= {CI_GOAL_S} s (20 min)",
                   "taskset -c 0,1 .ci/run (reports/ci_time.toml)", "issue 15", _ci_time))
+    g.append(Goal("x16 Liberty error in context", r"^x16 Liberty error in context",
+                  f"<= {CONTEXT_GOAL_PCT:g} % (tinv_16, tbuf_16 behind kit inv_1/inv_4, Liberty at the pin slew)",
+                  "python -m bench.in_context (reports/liberty_in_context.md)", "issue 15", _x16_in_context))
     g.append(Goal("template [slice] keys read by a slice generator", r"^template \[slice\] keys",
                   "every [slice] key read by a generator", "python -m flintmux.verify.unmet --measure",
                   "issue 17", _slice_keys_read))

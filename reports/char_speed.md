@@ -84,3 +84,28 @@ thirds of the characterization.
 
 Cost model for the library: ~100 s of worker time per combinational cell and ~1150 s per
 clocked cell (3 corners), i.e. ~50 s and ~575 s of wall time on 2 cores.
+
+## CI time on 2 cores: not measured cleanly this session
+
+`CI=true taskset -c 6,7 bash .ci/run` on a clean clone of f2b4548 shared cores 6-7 with other
+helpers' ORFS and ngspice runs (seen on the same cores: openroad global_route, bench ngspice).
+It was stopped after 37 min: 76 tests done, the block flow alone had taken over 20 min
+(test_runtime failed for that reason), and the background characterization had finished 40 of
+its 42 jobs (4137 worker-seconds, against 3438 when it ran without the test suite beside it).
+No whole-CI figure replaces the 2998 s in reports/ci_time.toml.
+
+What the figures above say about the goal: the characterization alone is 3438 worker-seconds,
+i.e. ~29 min of two cores, two thirds of it the two serialisers; beside the rest of the suite
+(~22 min of mostly single-process checks before the Liberty tests, stop 10) the 2-core CI cannot
+reach 30 min at this cost. With ~100 worker-s per combinational cell and ~1150 per clocked cell,
+a finished library of ~31 combinational and ~4 clocked cells needs ~7700 worker-s (~64 min of
+two cores) of characterization alone: the 45-min budget is not met either.
+
+Next cuts, in order of yield (not done here):
+1. the setup/hold search still takes ~5.4 trials a point plus references; with the pushout
+   curve of the neighbouring point as the prior, two trials 1 ps either side of the prediction
+   would close most points (~3 a point: the serialisers' constraint time halves again);
+2. the clock-to-output and setup/hold transients run with one step limit over the whole window,
+   preamble included (the preamble is ~1/3 of each window and needs no fine steps);
+3. input-capacitance transients use 2 ps steps over 2.3 ns windows (12-24 transients a cell,
+   5-20 % of a combinational cell): the charge needs far fewer.
