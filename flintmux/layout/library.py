@@ -13,11 +13,13 @@ from typing import Callable
 from flintmux.errors import FlowError
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tristate import tristate
-from flintmux.layout.generators.mux import mux2tg, mux2ti, sermux
+from flintmux.layout.generators.mux import SERMUX_X2, mux2tg, mux2ti, sermux
 from flintmux.layout.generators.mux2tg import mux2tg1
+from flintmux.layout.generators.dly import dly
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
+DLY_OUT = (0.74, 1.12, 0.13)        # delay chains' output inverter (wn, wp, L): the kit's x1
 
 
 @dataclass(frozen=True)
@@ -96,10 +98,19 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
     *[CellSpec(f"flintmux_mux2tg_{d}", mux2tg, dict(nf=d), ("A0", "A1", "S"), ("X",),
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d in (2, 4)],
-    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(nf=d), ("D0", "D1", "CK"), ("Y",),
+    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(sizes=SERMUX_X2 if d == 2 else {}), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],
+    # --- fixed delay chains (issue 16): long-channel inner stages, kit x1 output inverter;
+    # sizes from bench/delay_sizing.py (reports/delay_sizing.md). dly4/dly8 open with a short
+    # stage (input capacitance near the kit's); dly2's one long stage must be its first ---
+    *[CellSpec(f"flintmux_dly{len(st)}_1", dly, dict(stages=st), ("A",), ("X",),
+               function={"X": "A"},
+               kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1"))
+      for st in ([(0.30, 0.75, 1.0), DLY_OUT],
+                 [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.75)] * 2 + [DLY_OUT],
+                 [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.4)] * 6 + [DLY_OUT])],
 ]}
 
 
