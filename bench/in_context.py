@@ -193,9 +193,9 @@ def markdown(res: list[dict], seconds: float) -> str:
           "waveform (slower tails, and the x16 input's own Miller charge bends it); the Liberty then",
           "adds the bilinear interpolation between slew points 0.0186 / 0.0966 / 0.3294 ns. A",
           "kit-inverter-shaped ramp taken from an inverter driving a plain capacitor recovers only",
-          "about a third of the shape part (tinv_16 behind inv_4, 64 ps: linear ramp 196.1 ps,",
-          "inverter-shaped 198.1 ps, the real driven pin 202.5 ps, its waveform replayed as an ideal",
-          "source 202.5 ps): the rest is the cell's own feedback on its driver, which only an active",
+          "about a third of the shape part (measured on tinv_16 before its resizing, behind inv_4 at",
+          "64 ps: linear ramp 196.1 ps, inverter-shaped 198.1 ps, the real driven pin 202.5 ps, its",
+          "waveform replayed as an ideal source 202.5 ps): the rest is the cell's own feedback on its driver, which only an active",
           "pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to",
           "the index slews). The kit's own x8/x16 cells show the same pattern on this bench."]
     L += ["", f"Bench wall time: {seconds:.0f} s.", ""]

@@ -255,7 +255,10 @@ value is outside.
 sg13g2_dlygate4sd1/2/3 (`bench/delay_sizing.py` schematic sweep, `bench/delay_vs_kit.py`;
 `bench/tunable_sizing.py` sizes the not-yet-drawn current-starved delay), the
 thesis flip-flop bench (Table 4.4 shape), the PRBS7 eye bench, the routed block,
-and the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md).
+and the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md),
+the Liberty in context (`python -m bench.in_context`, reports/liberty_in_context.md: cells
+behind a real kit inverter against their Liberty at the pin slew it produces, ours and the
+kit's), and where the characterization time goes (reports/char_speed.md).
 `make check` runs the eye bench on each serialiser at the rate its datasheet claims
 (cells/<name>/eye_claim.toml), typ and slow, beside the kit-built `kitref_sermux_ebufn`,
 and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py).
