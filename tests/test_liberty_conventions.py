@@ -1,6 +1,6 @@
 """Our Liberty follows the kit's conventions (sg13g2_stdcell_*.lib, issue 15): one
 cell_footprint per family (the kit's rule: name without prefix and drive), the mux styles
-apart; rise/fall capacitance on inputs and on tri-state outputs (as einvn/ebufn Z);
+apart; rise/fall capacitance on inputs (none on outputs: see flintmux.views.liberty);
 max_capacitance the top of the load axis at 0.3 pF x drive, as the kit's peers."""
 from __future__ import annotations
 
@@ -43,10 +43,10 @@ def problems(lib: L.Group, spec) -> list[str]:
                     _, loads, _ = L.table(g, tpl)
                     if abs(loads[-1] - mc) > 1e-9:
                         bad.append(f"{o} {g.kind} load axis ends at {loads[-1]}, max_capacitance {mc}")
-        if o in spec.three_state:
-            for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if a not in pg.attrs:
-                    bad.append(f"tri-state output {o} has no {a}")
+        if "capacitance" in pg.attrs:
+            # STA adds an output pin's capacitance to the net load; our load axis is the
+            # external load, so a written output capacitance would be counted twice
+            bad.append(f"output {o} has a capacitance on an unshifted load axis")
     return bad
 
 

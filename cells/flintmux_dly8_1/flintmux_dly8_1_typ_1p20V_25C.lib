@@ -37,20 +37,21 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_dly8_1_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x5) {
+  lu_table_template (flintmux_delay_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
-  power_lut_template (flintmux_power_5x5) {
+  power_lut_template (flintmux_power_5x6) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_dly8_1) {
     area : 32.6592;
+    cell_footprint : "dly8";
     cell_leakage_power : 603.7;
     leakage_power () {
       value : 614.3;
@@ -64,78 +65,78 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
       direction : "output";
       function : "A";
       min_capacitance : 0.001;
-      max_capacitance : 0.15;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x5) {
+        cell_rise (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.9878, 1.007, 1.059, 1.174, 1.422", \
-            "1.02, 1.04, 1.092, 1.207, 1.457", \
-            "1.105, 1.125, 1.176, 1.292, 1.543", \
-            "1.299, 1.319, 1.371, 1.487, 1.737", \
-            "1.468, 1.487, 1.539, 1.655, 1.905" \
+            "0.9878, 1.007, 1.059, 1.174, 1.422, 1.838", \
+            "1.02, 1.04, 1.092, 1.207, 1.457, 1.87", \
+            "1.105, 1.125, 1.176, 1.292, 1.543, 1.956", \
+            "1.299, 1.319, 1.371, 1.487, 1.737, 2.15", \
+            "1.468, 1.487, 1.539, 1.655, 1.905, 2.318" \
           );
         }
-        rise_transition (flintmux_delay_5x5) {
+        rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03753, 0.05276, 0.1078, 0.2617, 0.6186", \
-            "0.03763, 0.05282, 0.1081, 0.262, 0.6187", \
-            "0.03755, 0.05294, 0.1081, 0.2618, 0.6188", \
-            "0.03758, 0.05287, 0.1081, 0.2619, 0.6186", \
-            "0.03758, 0.05277, 0.1081, 0.262, 0.6187" \
+            "0.03753, 0.05276, 0.1078, 0.2617, 0.6186, 1.217", \
+            "0.03763, 0.05282, 0.1081, 0.262, 0.6187, 1.217", \
+            "0.03755, 0.05294, 0.1081, 0.2618, 0.6188, 1.217", \
+            "0.03758, 0.05287, 0.1081, 0.2619, 0.6186, 1.217", \
+            "0.03758, 0.05277, 0.1081, 0.262, 0.6187, 1.217" \
           );
         }
-        cell_fall (flintmux_delay_5x5) {
+        cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.9762, 0.9975, 1.049, 1.15, 1.351", \
-            "1.008, 1.03, 1.082, 1.183, 1.385", \
-            "1.083, 1.105, 1.157, 1.258, 1.461", \
-            "1.223, 1.245, 1.297, 1.398, 1.601", \
-            "1.315, 1.336, 1.388, 1.49, 1.692" \
+            "0.9762, 0.9975, 1.049, 1.15, 1.351, 1.682", \
+            "1.008, 1.03, 1.082, 1.183, 1.385, 1.714", \
+            "1.083, 1.105, 1.157, 1.258, 1.461, 1.79", \
+            "1.223, 1.245, 1.297, 1.398, 1.601, 1.93", \
+            "1.315, 1.336, 1.388, 1.49, 1.692, 2.022" \
           );
         }
-        fall_transition (flintmux_delay_5x5) {
+        fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04455, 0.05864, 0.1022, 0.2133, 0.4727", \
-            "0.04462, 0.0587, 0.1026, 0.2138, 0.4729", \
-            "0.04457, 0.05868, 0.1026, 0.2137, 0.4729", \
-            "0.04461, 0.05866, 0.1025, 0.2135, 0.4728", \
-            "0.04457, 0.05875, 0.1025, 0.2138, 0.4727" \
+            "0.04455, 0.05864, 0.1022, 0.2133, 0.4727, 0.9151", \
+            "0.04462, 0.0587, 0.1026, 0.2138, 0.4729, 0.9152", \
+            "0.04457, 0.05868, 0.1026, 0.2137, 0.4729, 0.9153", \
+            "0.04461, 0.05866, 0.1025, 0.2135, 0.4728, 0.9153", \
+            "0.04457, 0.05875, 0.1025, 0.2138, 0.4727, 0.9152" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (flintmux_power_5x5) {
+        rise_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04052, 0.04136, 0.04159, 0.04303, 0.0383", \
-            "0.04097, 0.04108, 0.04136, 0.04238, 0.03874", \
-            "0.04078, 0.04086, 0.04146, 0.0419, 0.04244", \
-            "0.04175, 0.04181, 0.04209, 0.04242, 0.04203", \
-            "0.04367, 0.04374, 0.04399, 0.04428, 0.04446" \
+            "0.04002, 0.0414, 0.04163, 0.04193, 0.04209, 0.04213", \
+            "0.04097, 0.04104, 0.04129, 0.04149, 0.04169, 0.0417", \
+            "0.04078, 0.04086, 0.04111, 0.04137, 0.04164, 0.04166", \
+            "0.04174, 0.04181, 0.04206, 0.04237, 0.04257, 0.04258", \
+            "0.04367, 0.04374, 0.04399, 0.0443, 0.04444, 0.04447" \
           );
         }
-        fall_power (flintmux_power_5x5) {
+        fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04364, 0.04596, 0.04591, 0.04882, 0.03738", \
-            "0.04518, 0.04525, 0.04474, 0.04552, 0.03085", \
-            "0.04495, 0.04498, 0.04532, 0.04551, 0.04139", \
-            "0.04584, 0.04588, 0.04612, 0.04627, 0.04678", \
-            "0.04775, 0.04778, 0.04806, 0.04835, 0.04847" \
+            "0.04241, 0.04552, 0.04582, 0.04607, 0.0461, 0.04591", \
+            "0.04516, 0.0452, 0.04548, 0.04569, 0.04593, 0.04584", \
+            "0.04495, 0.04499, 0.04527, 0.04558, 0.0457, 0.04571", \
+            "0.04584, 0.04587, 0.04615, 0.04645, 0.04654, 0.04658", \
+            "0.04775, 0.04778, 0.04806, 0.04836, 0.04847, 0.04851" \
           );
         }
       }

@@ -75,11 +75,6 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
       min_capacitance : 0.001;
       three_state : "TE_B";
       max_capacitance : 0.3;
-      capacitance : 0.003237;
-      rise_capacitance : 0.003292;
-      rise_capacitance_range (0.00306, 0.003524);
-      fall_capacitance : 0.003182;
-      fall_capacitance_range (0.00306, 0.003304);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

@@ -75,11 +75,6 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
       min_capacitance : 0.001;
       three_state : "TE_B";
       max_capacitance : 0.3;
-      capacitance : 0.003205;
-      rise_capacitance : 0.003266;
-      rise_capacitance_range (0.003024, 0.003507);
-      fall_capacitance : 0.003145;
-      fall_capacitance_range (0.003024, 0.003266);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

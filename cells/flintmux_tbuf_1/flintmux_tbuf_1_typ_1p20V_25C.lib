@@ -75,11 +75,6 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
       min_capacitance : 0.001;
       three_state : "TE_B";
       max_capacitance : 0.3;
-      capacitance : 0.003199;
-      rise_capacitance : 0.003264;
-      rise_capacitance_range (0.003015, 0.003512);
-      fall_capacitance : 0.003134;
-      fall_capacitance_range (0.003015, 0.003253);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

@@ -75,11 +75,6 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
       min_capacitance : 0.016;
       three_state : "TE_B";
       max_capacitance : 4.8;
-      capacitance : 0.01386;
-      rise_capacitance : 0.01386;
-      rise_capacitance_range (0.01385, 0.01386);
-      fall_capacitance : 0.01386;
-      fall_capacitance_range (0.01385, 0.01386);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

@@ -75,11 +75,6 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
       min_capacitance : 0.004;
       three_state : "TE_B";
       max_capacitance : 1.2;
-      capacitance : 0.009956;
-      rise_capacitance : 0.01014;
-      rise_capacitance_range (0.009383, 0.0109);
-      fall_capacitance : 0.009771;
-      fall_capacitance_range (0.009383, 0.01016);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

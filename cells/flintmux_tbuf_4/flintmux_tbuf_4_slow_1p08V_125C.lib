@@ -75,11 +75,6 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
       min_capacitance : 0.004;
       three_state : "TE_B";
       max_capacitance : 1.2;
-      capacitance : 0.009693;
-      rise_capacitance : 0.009896;
-      rise_capacitance_range (0.009106, 0.01069);
-      fall_capacitance : 0.00949;
-      fall_capacitance_range (0.009104, 0.009876);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

@@ -75,11 +75,6 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
       min_capacitance : 0.004;
       three_state : "TE_B";
       max_capacitance : 1.2;
-      capacitance : 0.009758;
-      rise_capacitance : 0.009977;
-      rise_capacitance_range (0.009161, 0.01079);
-      fall_capacitance : 0.009539;
-      fall_capacitance_range (0.00916, 0.009919);
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

@@ -75,11 +75,6 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
       min_capacitance : 0.001;
       three_state : "TE_B";
       max_capacitance : 0.3;
-      capacitance : 0.00311;
-      rise_capacitance : 0.003151;
-      rise_capacitance_range (0.002974, 0.003328);
-      fall_capacitance : 0.00307;
-      fall_capacitance_range (0.002974, 0.003167);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

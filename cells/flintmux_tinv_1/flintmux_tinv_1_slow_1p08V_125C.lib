@@ -75,11 +75,6 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
       min_capacitance : 0.001;
       three_state : "TE_B";
       max_capacitance : 0.3;
-      capacitance : 0.003122;
-      rise_capacitance : 0.003165;
-      rise_capacitance_range (0.002983, 0.003348);
-      fall_capacitance : 0.00308;
-      fall_capacitance_range (0.002983, 0.003176);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

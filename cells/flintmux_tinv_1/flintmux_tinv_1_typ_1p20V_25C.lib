@@ -75,11 +75,6 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
       min_capacitance : 0.001;
       three_state : "TE_B";
       max_capacitance : 0.3;
-      capacitance : 0.003095;
-      rise_capacitance : 0.003142;
-      rise_capacitance_range (0.002953, 0.00333);
-      fall_capacitance : 0.003048;
-      fall_capacitance_range (0.002953, 0.003143);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -75,11 +75,6 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
       min_capacitance : 0.016;
       three_state : "TE_B";
       max_capacitance : 4.8;
-      capacitance : 0.01449;
-      rise_capacitance : 0.01449;
-      rise_capacitance_range (0.01448, 0.0145);
-      fall_capacitance : 0.01449;
-      fall_capacitance_range (0.01448, 0.0145);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -75,11 +75,6 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
       min_capacitance : 0.016;
       three_state : "TE_B";
       max_capacitance : 4.8;
-      capacitance : 0.01412;
-      rise_capacitance : 0.01412;
-      rise_capacitance_range (0.01411, 0.01413);
-      fall_capacitance : 0.01412;
-      fall_capacitance_range (0.01411, 0.01413);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -75,11 +75,6 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
       min_capacitance : 0.004;
       three_state : "TE_B";
       max_capacitance : 1.2;
-      capacitance : 0.01001;
-      rise_capacitance : 0.0102;
-      rise_capacitance_range (0.00944, 0.01096);
-      fall_capacitance : 0.009829;
-      fall_capacitance_range (0.00944, 0.01022);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

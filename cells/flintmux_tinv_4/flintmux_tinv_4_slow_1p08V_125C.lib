@@ -75,11 +75,6 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
       min_capacitance : 0.004;
       three_state : "TE_B";
       max_capacitance : 1.2;
-      capacitance : 0.009747;
-      rise_capacitance : 0.009951;
-      rise_capacitance_range (0.009156, 0.01075);
-      fall_capacitance : 0.009543;
-      fall_capacitance_range (0.009154, 0.009931);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

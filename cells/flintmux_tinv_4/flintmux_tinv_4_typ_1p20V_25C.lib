@@ -75,11 +75,6 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
       min_capacitance : 0.004;
       three_state : "TE_B";
       max_capacitance : 1.2;
-      capacitance : 0.009814;
-      rise_capacitance : 0.01003;
-      rise_capacitance_range (0.009215, 0.01085);
-      fall_capacitance : 0.009595;
-      fall_capacitance_range (0.009214, 0.009976);
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

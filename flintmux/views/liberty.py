@@ -241,7 +241,12 @@ def cell_group(spec, res, area: float) -> str:
             L.append(f'      three_state : "{spec.three_state[out]}";')
         # the top of the load axis (kit: 0.3 pF x drive, its table top): never extrapolated
         L.append(f"      max_capacitance : {fmt(loads[-1], 6)};")
-        L += _z_caps(res, out)
+        # The Z capacitance (res["out_caps"], _z_caps) is measured but not written: STA adds an
+        # output pin's capacitance to the net load, and our load axis is the external load
+        # (the cell's own output capacitance is inside the extracted netlist), so it would be
+        # counted twice (OpenSTA: tinv_1 A->Y 144.7 ps instead of the table's 120.5 ps at
+        # 10 fF). The kit writes it and shifts its index_2 by it (einvn_2: 0.00556376 =
+        # 0.001 + rise_capacitance 0.00456375); doing the same is the way to add it.
         power_blocks = []
         # combinational arcs: one unconditional arc (worst case over the side states) when
         # every side state has the same sense, else one conditional arc per side state plus

@@ -233,9 +233,10 @@ Conventions follow the kit's `sg13g2_stdcell_*.lib`: `cell_footprint` is the
 cell name without prefix and drive (`tinv`, `tbuf`, `mux2ti`, `mux2tg`,
 `sermux`), so the resizer swaps drives within a family and never between the
 two mux styles; inputs carry `capacitance` and `rise_/fall_capacitance` (with
-ranges), tri-state outputs their capacitance while disabled (as einvn/ebufn
-Z); `max_capacitance` is the top of the load axis, 0.3 pF x drive as in the
-kit. Each datasheet says where each limit comes from.
+ranges); the tri-state outputs' capacitance while disabled is measured but not
+written (STA adds it to the load, and our load axis is the external load; the
+kit shifts its axis by it instead); `max_capacitance` is the top of the load
+axis, 0.3 pF x drive as in the kit. Each datasheet says where each limit comes from.
 
 Regenerating after a cell change (e.g. on main after merging a redesign):
 

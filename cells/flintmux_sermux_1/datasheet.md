@@ -19,6 +19,12 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
+## Limits (Liberty, typ)
+
+- cell_footprint "sermux": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 300 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_mux2_1: 300 fF); no table value is extrapolated. min_capacitance: the first load point.
+
 ## Physical
 
 - Size 28.32 x 3.78 um = 107.05 um2 (59 CoreSites), row cell on CoreSite, taps in the rails.
@@ -39,10 +45,10 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 219.7 / 164.3 | 336.6 / 262.3 |
-| D0 vs CK | hold_rising | -131.8 / -89.3 | -188.3 / -132.9 |
-| D1 vs CK | setup_falling | 177.5 / 192.3 | 277.2 / 294.2 |
-| D1 vs CK | hold_falling | -96.2 / -134.7 | -138.6 / -193.5 |
+| D0 vs CK | setup_rising | 217.7 / 163.5 | 334.8 / 260.7 |
+| D0 vs CK | hold_rising | -131.5 / -89.3 | -188.1 / -132.7 |
+| D1 vs CK | setup_falling | 176.5 / 192.2 | 276.5 / 293.4 |
+| D1 vs CK | hold_falling | -96.6 / -133.6 | -138.7 / -193.8 |
 
 ## Power
 

@@ -15,9 +15,15 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 |---|---|---|
 | D0 | input | 5.88 / 5.69 |
 | D1 | input | 5.88 / 5.69 |
-| CK | input | 74.18 / 73.45 |
+| CK | input | 74.31 / 73.45 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
+
+## Limits (Liberty, typ)
+
+- cell_footprint "sermux": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 600 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_mux2_1: 300 fF); no table value is extrapolated. min_capacitance: the first load point.
 
 ## Physical
 
@@ -39,14 +45,14 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 223.2 / 163.1 | 339.4 / 259.9 |
-| D0 vs CK | hold_rising | -131.8 / -87.6 | -188.2 / -129.0 |
-| D1 vs CK | setup_falling | 177.8 / 192.1 | 278.5 / 294.4 |
-| D1 vs CK | hold_falling | -95.3 / -133.2 | -137.2 / -192.1 |
+| D0 vs CK | setup_rising | 220.2 / 162.7 | 338.1 / 259.2 |
+| D0 vs CK | hold_rising | -131.5 / -88.1 | -188.4 / -128.0 |
+| D1 vs CK | setup_falling | 176.5 / 191.8 | 277.8 / 293.9 |
+| D1 vs CK | hold_falling | -94.8 / -133.5 | -136.6 / -192.4 |
 
 ## Power
 
-- Leakage (mean over input states): 1023.0 pW typ, 5846.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 1023.0 pW typ, 5845.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
@@ -59,6 +65,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_2 | 112.49 | CK -> Y | 149.8 / 168.2 | 74.18 |
+| flintmux_sermux_2 | 112.49 | CK -> Y | 149.8 / 168.2 | 74.31 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |

@@ -17,7 +17,7 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 |---|---|---|
 | A | input | 4.04 / 3.85 |
 | TE_B | input | 6.31 / 6.04 |
-| Y | output, tri-state | 3.20 / 3.21 (in Z) |
+| Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Limits (Liberty, typ)
@@ -25,7 +25,6 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 - cell_footprint "tbuf": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
 - max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
 - max_capacitance on Y: 300 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_ebufn_2: 600 fF); no table value is extrapolated. min_capacitance: the first load point.
-- Y while disabled (Z): rise / fall capacitance 3.26 / 3.13 fF (charge into the pin over a ramp / VDD, as the kit gives on its einvn/ebufn Z pins).
 
 ## Physical
 

@@ -17,7 +17,7 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 |---|---|---|
 | A | input | 50.84 / 48.05 |
 | TE_B | input | 23.06 / 22.14 |
-| Y | output, tri-state | 14.12 / 14.49 (in Z) |
+| Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Limits (Liberty, typ)
@@ -25,7 +25,6 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 - cell_footprint "tinv": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
 - max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
 - max_capacitance on Y: 4800 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_einvn_8: 2400 fF); no table value is extrapolated. min_capacitance: the first load point.
-- Y while disabled (Z): rise / fall capacitance 14.12 / 14.12 fF (charge into the pin over a ramp / VDD, as the kit gives on its einvn/ebufn Z pins).
 
 ## Physical
 

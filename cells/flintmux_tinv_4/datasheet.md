@@ -17,7 +17,7 @@ Tri-state inverter, low-active enable TE_B, drive 4.
 |---|---|---|
 | A | input | 9.48 / 9.13 |
 | TE_B | input | 10.72 / 10.20 |
-| Y | output, tri-state | 9.81 / 9.75 (in Z) |
+| Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
 ## Limits (Liberty, typ)
@@ -25,7 +25,6 @@ Tri-state inverter, low-active enable TE_B, drive 4.
 - cell_footprint "tinv": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
 - max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
 - max_capacitance on Y: 1200 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_einvn_4: 1200 fF); no table value is extrapolated. min_capacitance: the first load point.
-- Y while disabled (Z): rise / fall capacitance 10.03 / 9.59 fF (charge into the pin over a ramp / VDD, as the kit gives on its einvn/ebufn Z pins).
 
 ## Physical
 
