@@ -37,105 +37,104 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_mux2tg_4_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x6) {
+  lu_table_template (flintmux_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
-  power_lut_template (flintmux_power_5x6) {
+  power_lut_template (flintmux_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 30.8448;
-    cell_footprint : "mux2tg";
-    cell_leakage_power : 659.6;
+    area : 25.4016;
+    cell_leakage_power : 613.2;
     leakage_power () {
-      value : 855.1;
+      value : 898.8;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 821.1;
+      value : 760.4;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 850.9;
+      value : 896;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 447.7;
+      value : 380.6;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 584.6;
+      value : 416.1;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 814.3;
+      value : 760.1;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 521.3;
+      value : 413.3;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 381.9;
+      value : 380.3;
       when : "A0&A1&S";
     }
     pin (X) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.004;
-      max_capacitance : 1.2;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1085, 0.1245, 0.1635, 0.2403, 0.3987, 0.6613", \
-            "0.1387, 0.1547, 0.1937, 0.2709, 0.4303, 0.6926", \
-            "0.2114, 0.2282, 0.2685, 0.346, 0.5055, 0.7679", \
-            "0.3666, 0.3872, 0.4376, 0.523, 0.6836, 0.9453", \
-            "0.4872, 0.5105, 0.5705, 0.6681, 0.8328, 1.094" \
+            "0.06613, 0.07584, 0.1039, 0.1743, 0.3314", \
+            "0.09832, 0.1081, 0.1361, 0.2065, 0.3623", \
+            "0.1621, 0.1751, 0.2052, 0.2754, 0.433", \
+            "0.2688, 0.2882, 0.3324, 0.407, 0.5636", \
+            "0.3428, 0.3657, 0.4214, 0.5089, 0.6686" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03308, 0.04443, 0.08006, 0.1756, 0.4018, 0.7851", \
-            "0.03311, 0.04447, 0.08028, 0.176, 0.4018, 0.7852", \
-            "0.03848, 0.04948, 0.08363, 0.1772, 0.4024, 0.7852", \
-            "0.06572, 0.07674, 0.1105, 0.1943, 0.4086, 0.7873", \
-            "0.09531, 0.1063, 0.1425, 0.2202, 0.421, 0.7925" \
+            "0.01392, 0.02276, 0.05904, 0.1608, 0.3913", \
+            "0.01452, 0.02323, 0.05921, 0.161, 0.3915", \
+            "0.02472, 0.03277, 0.06339, 0.1619, 0.3917", \
+            "0.05027, 0.06114, 0.08965, 0.1723, 0.3947", \
+            "0.07266, 0.0851, 0.1193, 0.1941, 0.4053" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1297, 0.1467, 0.1873, 0.2602, 0.3975, 0.6178", \
-            "0.1596, 0.1765, 0.2171, 0.2903, 0.4281, 0.649", \
-            "0.2329, 0.2503, 0.2917, 0.3655, 0.5038, 0.7247", \
-            "0.3824, 0.4027, 0.4524, 0.5351, 0.6778, 0.8991", \
-            "0.4934, 0.5161, 0.5737, 0.6672, 0.8165, 1.039" \
+            "0.07143, 0.08103, 0.1064, 0.166, 0.2977", \
+            "0.101, 0.1106, 0.136, 0.1956, 0.3266", \
+            "0.163, 0.175, 0.2029, 0.2631, 0.3954", \
+            "0.2666, 0.2841, 0.3236, 0.3894, 0.5212", \
+            "0.3373, 0.3583, 0.4081, 0.4856, 0.6221" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04123, 0.0517, 0.08304, 0.1586, 0.3333, 0.6346", \
-            "0.04126, 0.05174, 0.08327, 0.1588, 0.3336, 0.6345", \
-            "0.046, 0.05603, 0.08626, 0.1603, 0.3341, 0.6346", \
-            "0.07305, 0.08271, 0.1126, 0.181, 0.3457, 0.6395", \
-            "0.1023, 0.1116, 0.1425, 0.2078, 0.3627, 0.6482" \
+            "0.01403, 0.02175, 0.05033, 0.1302, 0.313", \
+            "0.01436, 0.02208, 0.05046, 0.1303, 0.3136", \
+            "0.02369, 0.03073, 0.05558, 0.132, 0.3138", \
+            "0.0485, 0.05709, 0.08017, 0.1447, 0.3184", \
+            "0.07071, 0.08068, 0.1076, 0.1669, 0.3309" \
           );
         }
       }
@@ -143,48 +142,48 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1058, 0.1217, 0.1604, 0.237, 0.3954, 0.6581", \
-            "0.1365, 0.1524, 0.1912, 0.2682, 0.4274, 0.6898", \
-            "0.2104, 0.2271, 0.2673, 0.3448, 0.5042, 0.7666", \
-            "0.3659, 0.3866, 0.4369, 0.5223, 0.6829, 0.9446", \
-            "0.4865, 0.5098, 0.5698, 0.6674, 0.8321, 1.094" \
+            "0.06897, 0.07868, 0.1067, 0.1771, 0.3343", \
+            "0.09946, 0.1092, 0.1372, 0.2077, 0.3635", \
+            "0.1629, 0.1758, 0.206, 0.2762, 0.4337", \
+            "0.2692, 0.2886, 0.3327, 0.4073, 0.5639", \
+            "0.343, 0.3658, 0.4216, 0.509, 0.6688" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03262, 0.04393, 0.07962, 0.1755, 0.4017, 0.785", \
-            "0.0327, 0.04402, 0.07994, 0.1758, 0.4019, 0.7852", \
-            "0.03835, 0.0493, 0.08354, 0.177, 0.4023, 0.7852", \
-            "0.06584, 0.07681, 0.1105, 0.1943, 0.4087, 0.7874", \
-            "0.09545, 0.1064, 0.1426, 0.2202, 0.421, 0.7926" \
+            "0.01391, 0.02277, 0.05904, 0.1608, 0.3913", \
+            "0.01448, 0.02323, 0.05923, 0.161, 0.3914", \
+            "0.02464, 0.0327, 0.06335, 0.1618, 0.3917", \
+            "0.05027, 0.0611, 0.08961, 0.1722, 0.3947", \
+            "0.07267, 0.08505, 0.1193, 0.1941, 0.4053" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1328, 0.1499, 0.1906, 0.2636, 0.4008, 0.6211", \
-            "0.1623, 0.1793, 0.2199, 0.2932, 0.4311, 0.6519", \
-            "0.2344, 0.2518, 0.2934, 0.3672, 0.5055, 0.7264", \
-            "0.3829, 0.4032, 0.4529, 0.5357, 0.6784, 0.8998", \
-            "0.4937, 0.5164, 0.5739, 0.6674, 0.8167, 1.039" \
+            "0.06774, 0.07734, 0.1027, 0.1622, 0.2939", \
+            "0.09922, 0.1088, 0.1342, 0.1938, 0.3248", \
+            "0.1615, 0.1736, 0.2015, 0.2618, 0.394", \
+            "0.2657, 0.2832, 0.3227, 0.3885, 0.5203", \
+            "0.3366, 0.3576, 0.4074, 0.4849, 0.6213" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04135, 0.05183, 0.08319, 0.1586, 0.3334, 0.6346", \
-            "0.04137, 0.05193, 0.0834, 0.1589, 0.3338, 0.6346", \
-            "0.04602, 0.05612, 0.08626, 0.1604, 0.3342, 0.6346", \
-            "0.07293, 0.0826, 0.1125, 0.181, 0.3458, 0.6397", \
-            "0.1021, 0.1116, 0.1424, 0.2078, 0.3627, 0.6483" \
+            "0.01398, 0.02172, 0.05031, 0.1302, 0.313", \
+            "0.01438, 0.02209, 0.05054, 0.1304, 0.3136", \
+            "0.0238, 0.03084, 0.05576, 0.1321, 0.3138", \
+            "0.04852, 0.05711, 0.0802, 0.1447, 0.3185", \
+            "0.07072, 0.08063, 0.1076, 0.1668, 0.331" \
           );
         }
       }
@@ -194,48 +193,48 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09501, 0.111, 0.1498, 0.2266, 0.3853, 0.6479", \
-            "0.1237, 0.1397, 0.1785, 0.2555, 0.4149, 0.6773", \
-            "0.1937, 0.2114, 0.2529, 0.3307, 0.4901, 0.7523", \
-            "0.3279, 0.351, 0.4074, 0.4959, 0.6556, 0.917", \
-            "0.4323, 0.4582, 0.5257, 0.631, 0.7958, 1.056" \
+            "0.09072, 0.1004, 0.1285, 0.1989, 0.3561", \
+            "0.1216, 0.1313, 0.1595, 0.2305, 0.3886", \
+            "0.1684, 0.1781, 0.2063, 0.2773, 0.4375", \
+            "0.2518, 0.2616, 0.2898, 0.3606, 0.5192", \
+            "0.3121, 0.3222, 0.3504, 0.4211, 0.5797" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03253, 0.04382, 0.07955, 0.1754, 0.4018, 0.7852", \
-            "0.03255, 0.04384, 0.07962, 0.1757, 0.4021, 0.7851", \
-            "0.0445, 0.05478, 0.08698, 0.1782, 0.4021, 0.7852", \
-            "0.08115, 0.09328, 0.1267, 0.2021, 0.4112, 0.7887", \
-            "0.1133, 0.127, 0.1663, 0.2381, 0.428, 0.7954" \
+            "0.01394, 0.02276, 0.05904, 0.1608, 0.3913", \
+            "0.01385, 0.02281, 0.05908, 0.1609, 0.3916", \
+            "0.01392, 0.02284, 0.05913, 0.1609, 0.3916", \
+            "0.01453, 0.02328, 0.05924, 0.161, 0.3917", \
+            "0.01543, 0.02398, 0.05951, 0.1611, 0.3917" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.124, 0.1411, 0.1818, 0.2549, 0.3925, 0.6132", \
-            "0.1503, 0.1673, 0.2079, 0.2812, 0.4192, 0.64", \
-            "0.2216, 0.2393, 0.2815, 0.3555, 0.4939, 0.7146", \
-            "0.3607, 0.383, 0.4376, 0.5229, 0.665, 0.886", \
-            "0.4697, 0.4948, 0.5592, 0.6594, 0.8087, 1.03" \
+            "0.0969, 0.1065, 0.1319, 0.1914, 0.3233", \
+            "0.127, 0.1366, 0.1621, 0.2221, 0.3547", \
+            "0.1725, 0.1821, 0.2076, 0.2677, 0.4023", \
+            "0.2492, 0.2589, 0.2844, 0.3444, 0.4781", \
+            "0.302, 0.3118, 0.3374, 0.3973, 0.5304" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04113, 0.05159, 0.08289, 0.1585, 0.3334, 0.6346", \
-            "0.04111, 0.05156, 0.0831, 0.159, 0.3336, 0.6345", \
-            "0.05078, 0.06006, 0.08881, 0.1611, 0.3343, 0.6346", \
-            "0.08962, 0.09976, 0.1283, 0.1896, 0.349, 0.6422", \
-            "0.123, 0.1344, 0.1667, 0.2254, 0.3697, 0.6514" \
+            "0.01408, 0.02176, 0.05033, 0.1302, 0.313", \
+            "0.01403, 0.02182, 0.05037, 0.1303, 0.3136", \
+            "0.01408, 0.02185, 0.05046, 0.1304, 0.3135", \
+            "0.01451, 0.0222, 0.05058, 0.1303, 0.3135", \
+            "0.01516, 0.02271, 0.05087, 0.1304, 0.3135" \
           );
         }
       }
@@ -245,48 +244,48 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1167, 0.1333, 0.1722, 0.249, 0.4079, 0.6704", \
-            "0.149, 0.1651, 0.204, 0.2811, 0.4409, 0.7034", \
-            "0.2106, 0.2265, 0.2651, 0.3419, 0.5019, 0.7643", \
-            "0.3081, 0.3244, 0.3638, 0.441, 0.6003, 0.8618", \
-            "0.3762, 0.3932, 0.4339, 0.5119, 0.6727, 0.9357" \
+            "0.07633, 0.08604, 0.1141, 0.1844, 0.3415", \
+            "0.1056, 0.1153, 0.1434, 0.2142, 0.372", \
+            "0.1549, 0.1651, 0.1934, 0.2641, 0.4228", \
+            "0.2414, 0.2536, 0.2833, 0.3538, 0.5116", \
+            "0.3019, 0.3159, 0.3479, 0.4183, 0.5759" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0332, 0.04456, 0.08017, 0.1757, 0.4018, 0.7852", \
-            "0.03319, 0.04464, 0.08025, 0.176, 0.4021, 0.7852", \
-            "0.03329, 0.04454, 0.07984, 0.1755, 0.4021, 0.7851", \
-            "0.03633, 0.0473, 0.08205, 0.1762, 0.4011, 0.7833", \
-            "0.04119, 0.05194, 0.08555, 0.1786, 0.4042, 0.7858" \
+            "0.01386, 0.02271, 0.05903, 0.1608, 0.3913", \
+            "0.01392, 0.02284, 0.05912, 0.1608, 0.3916", \
+            "0.01591, 0.0244, 0.05959, 0.161, 0.3914", \
+            "0.02181, 0.03004, 0.0622, 0.1616, 0.3916", \
+            "0.02708, 0.03591, 0.0658, 0.1625, 0.3919" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1322, 0.1491, 0.1897, 0.2627, 0.4003, 0.6204", \
-            "0.1643, 0.1813, 0.2219, 0.2953, 0.4337, 0.6545", \
-            "0.2297, 0.2462, 0.2861, 0.3593, 0.4978, 0.7187", \
-            "0.3377, 0.3545, 0.3951, 0.4684, 0.6064, 0.8261", \
-            "0.4197, 0.4367, 0.478, 0.552, 0.6916, 0.914" \
+            "0.07437, 0.08398, 0.1094, 0.1688, 0.3006", \
+            "0.1037, 0.1133, 0.1387, 0.1987, 0.3314", \
+            "0.1532, 0.1631, 0.1887, 0.2486, 0.3818", \
+            "0.246, 0.2574, 0.2846, 0.3448, 0.4772", \
+            "0.3139, 0.3268, 0.3562, 0.417, 0.549" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04135, 0.05187, 0.08322, 0.1587, 0.3334, 0.6345", \
-            "0.0414, 0.05188, 0.08338, 0.1591, 0.3338, 0.6345", \
-            "0.04072, 0.05098, 0.0823, 0.1585, 0.3334, 0.6346", \
-            "0.04267, 0.05298, 0.0841, 0.1591, 0.3323, 0.6317", \
-            "0.04617, 0.0561, 0.08661, 0.1611, 0.3361, 0.6362" \
+            "0.01402, 0.02171, 0.0503, 0.1302, 0.313", \
+            "0.01404, 0.02182, 0.05045, 0.1303, 0.3135", \
+            "0.01535, 0.02289, 0.05094, 0.1303, 0.3133", \
+            "0.02093, 0.02807, 0.05405, 0.1315, 0.3136", \
+            "0.02628, 0.03363, 0.05806, 0.1331, 0.3141" \
           );
         }
       }
@@ -294,175 +293,175 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1167, 0.1333, 0.1722, 0.249, 0.4079, 0.6704", \
-            "0.149, 0.1651, 0.204, 0.2811, 0.4409, 0.7034", \
-            "0.2106, 0.2265, 0.2651, 0.3419, 0.5019, 0.7643", \
-            "0.3279, 0.351, 0.4074, 0.4959, 0.6556, 0.917", \
-            "0.4323, 0.4582, 0.5257, 0.631, 0.7958, 1.056" \
+            "0.09072, 0.1004, 0.1285, 0.1989, 0.3561", \
+            "0.1216, 0.1313, 0.1595, 0.2305, 0.3886", \
+            "0.1684, 0.1781, 0.2063, 0.2773, 0.4375", \
+            "0.2518, 0.2616, 0.2898, 0.3606, 0.5192", \
+            "0.3121, 0.3222, 0.3504, 0.4211, 0.5797" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0332, 0.04456, 0.08017, 0.1757, 0.4018, 0.7852", \
-            "0.03319, 0.04464, 0.08025, 0.176, 0.4021, 0.7852", \
-            "0.0445, 0.05478, 0.08698, 0.1782, 0.4021, 0.7852", \
-            "0.08115, 0.09328, 0.1267, 0.2021, 0.4112, 0.7887", \
-            "0.1133, 0.127, 0.1663, 0.2381, 0.428, 0.7954" \
+            "0.01394, 0.02276, 0.05904, 0.1608, 0.3913", \
+            "0.01392, 0.02284, 0.05912, 0.1609, 0.3916", \
+            "0.01591, 0.0244, 0.05959, 0.161, 0.3916", \
+            "0.02181, 0.03004, 0.0622, 0.1616, 0.3917", \
+            "0.02708, 0.03591, 0.0658, 0.1625, 0.3919" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1322, 0.1491, 0.1897, 0.2627, 0.4003, 0.6204", \
-            "0.1643, 0.1813, 0.2219, 0.2953, 0.4337, 0.6545", \
-            "0.2297, 0.2462, 0.2861, 0.3593, 0.4978, 0.7187", \
-            "0.3607, 0.383, 0.4376, 0.5229, 0.665, 0.886", \
-            "0.4697, 0.4948, 0.5592, 0.6594, 0.8087, 1.03" \
+            "0.0969, 0.1065, 0.1319, 0.1914, 0.3233", \
+            "0.127, 0.1366, 0.1621, 0.2221, 0.3547", \
+            "0.1725, 0.1821, 0.2076, 0.2677, 0.4023", \
+            "0.2492, 0.2589, 0.2846, 0.3448, 0.4781", \
+            "0.3139, 0.3268, 0.3562, 0.417, 0.549" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04135, 0.05187, 0.08322, 0.1587, 0.3334, 0.6346", \
-            "0.0414, 0.05188, 0.08338, 0.1591, 0.3338, 0.6345", \
-            "0.05078, 0.06006, 0.08881, 0.1611, 0.3343, 0.6346", \
-            "0.08962, 0.09976, 0.1283, 0.1896, 0.349, 0.6422", \
-            "0.123, 0.1344, 0.1667, 0.2254, 0.3697, 0.6514" \
+            "0.01408, 0.02176, 0.05033, 0.1302, 0.313", \
+            "0.01404, 0.02182, 0.05045, 0.1303, 0.3136", \
+            "0.01535, 0.02289, 0.05094, 0.1304, 0.3135", \
+            "0.02093, 0.02807, 0.05405, 0.1315, 0.3136", \
+            "0.02628, 0.03363, 0.05806, 0.1331, 0.3141" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03162, 0.03085, 0.03107, 0.03189, 0.03251, 0.03273", \
-            "0.03206, 0.03074, 0.0308, 0.03164, 0.03196, 0.03222", \
-            "0.03491, 0.03277, 0.03182, 0.03217, 0.03297, 0.03333", \
-            "0.05167, 0.04648, 0.04175, 0.03988, 0.03952, 0.03965", \
-            "0.07419, 0.06691, 0.05784, 0.05344, 0.05158, 0.05106" \
+            "0.01467, 0.01559, 0.01688, 0.0177, 0.01834", \
+            "0.01509, 0.01552, 0.01631, 0.01718, 0.01776", \
+            "0.0204, 0.01967, 0.01973, 0.02041, 0.02133", \
+            "0.04585, 0.04219, 0.03946, 0.03865, 0.03875", \
+            "0.07898, 0.07342, 0.06757, 0.06496, 0.06412" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03941, 0.04034, 0.03967, 0.0404, 0.04057, 0.04007", \
-            "0.04267, 0.04013, 0.03943, 0.04019, 0.04039, 0.04015", \
-            "0.04582, 0.04247, 0.04055, 0.04083, 0.04137, 0.04131", \
-            "0.06324, 0.05735, 0.05091, 0.04883, 0.04857, 0.04866", \
-            "0.08578, 0.07827, 0.06728, 0.06238, 0.06073, 0.06036" \
+            "0.03656, 0.03744, 0.03894, 0.03958, 0.03988", \
+            "0.03681, 0.03738, 0.03882, 0.03934, 0.03919", \
+            "0.04184, 0.04113, 0.04156, 0.04249, 0.04332", \
+            "0.06697, 0.06315, 0.06055, 0.06024, 0.06068", \
+            "0.1001, 0.09445, 0.08841, 0.08635, 0.08605" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02724, 0.02638, 0.0267, 0.02756, 0.02818, 0.02836", \
-            "0.02749, 0.02624, 0.02638, 0.02726, 0.02762, 0.02787", \
-            "0.0304, 0.02827, 0.02735, 0.02772, 0.02855, 0.02891", \
-            "0.0472, 0.042, 0.03726, 0.0354, 0.03505, 0.03518", \
-            "0.06972, 0.06243, 0.05335, 0.04895, 0.0471, 0.04658" \
+            "0.01845, 0.01905, 0.02032, 0.02113, 0.0216", \
+            "0.01855, 0.01885, 0.01977, 0.02063, 0.0212", \
+            "0.02387, 0.02316, 0.02322, 0.0239, 0.02484", \
+            "0.04934, 0.04568, 0.04295, 0.04215, 0.04225", \
+            "0.08248, 0.07692, 0.07106, 0.06845, 0.06761" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04331, 0.04485, 0.04414, 0.04488, 0.04497, 0.04442", \
-            "0.04716, 0.04461, 0.04387, 0.04462, 0.04478, 0.04456", \
-            "0.05026, 0.0469, 0.04497, 0.04524, 0.04577, 0.04572", \
-            "0.06762, 0.06173, 0.0553, 0.05323, 0.05298, 0.05307", \
-            "0.09016, 0.08264, 0.07167, 0.06677, 0.06514, 0.06476" \
+            "0.03307, 0.034, 0.03547, 0.03598, 0.03854", \
+            "0.03327, 0.03383, 0.03531, 0.03585, 0.03548", \
+            "0.03834, 0.03762, 0.03804, 0.03896, 0.03977", \
+            "0.06346, 0.05965, 0.05704, 0.05673, 0.05718", \
+            "0.09657, 0.09095, 0.08491, 0.08286, 0.08253" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02573, 0.02489, 0.02539, 0.0263, 0.02687, 0.02713", \
-            "0.02498, 0.0238, 0.02413, 0.02509, 0.02541, 0.02561", \
-            "0.03035, 0.02756, 0.02621, 0.02648, 0.02708, 0.02741", \
-            "0.0568, 0.05062, 0.04403, 0.04179, 0.04132, 0.04138", \
-            "0.09107, 0.08345, 0.07173, 0.06647, 0.06448, 0.06391" \
+            "0.01752, 0.01842, 0.01976, 0.02047, 0.02094", \
+            "0.01753, 0.01825, 0.01933, 0.02022, 0.02094", \
+            "0.01898, 0.01965, 0.02097, 0.02194, 0.02176", \
+            "0.02756, 0.0281, 0.02931, 0.03019, 0.02985", \
+            "0.04021, 0.0406, 0.0417, 0.04264, 0.04282" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04845, 0.04887, 0.04845, 0.04931, 0.04925, 0.04831", \
-            "0.05041, 0.04794, 0.04737, 0.04827, 0.04837, 0.04806", \
-            "0.05605, 0.05227, 0.04995, 0.05014, 0.05051, 0.05042", \
-            "0.08391, 0.07726, 0.06863, 0.06597, 0.06557, 0.06558", \
-            "0.1183, 0.1105, 0.09685, 0.0906, 0.08874, 0.08827" \
+            "0.04649, 0.04714, 0.0485, 0.0491, 0.0499", \
+            "0.04627, 0.04715, 0.04893, 0.04941, 0.04949", \
+            "0.04789, 0.04875, 0.05019, 0.051, 0.05092", \
+            "0.05662, 0.05735, 0.05873, 0.05972, 0.05995", \
+            "0.06933, 0.06989, 0.07122, 0.07223, 0.07184" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04885, 0.05099, 0.05094, 0.05163, 0.0521, 0.05234", \
-            "0.05256, 0.05134, 0.05142, 0.05211, 0.05244, 0.05277", \
-            "0.05589, 0.05448, 0.05435, 0.05499, 0.05575, 0.05605", \
-            "0.07034, 0.06846, 0.06778, 0.06821, 0.06881, 0.06918", \
-            "0.0916, 0.08907, 0.08756, 0.08746, 0.08816, 0.0887" \
+            "0.02938, 0.0299, 0.03132, 0.03207, 0.03215", \
+            "0.02893, 0.02954, 0.03024, 0.03136, 0.03275", \
+            "0.03089, 0.03121, 0.03231, 0.03303, 0.03413", \
+            "0.04199, 0.04161, 0.04215, 0.04306, 0.04344", \
+            "0.0577, 0.05679, 0.05682, 0.05756, 0.058" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03357, 0.03474, 0.03382, 0.03449, 0.03534, 0.03553", \
-            "0.03746, 0.03495, 0.03422, 0.03493, 0.03519, 0.03547", \
-            "0.04035, 0.03766, 0.0368, 0.03747, 0.03808, 0.0384", \
-            "0.05417, 0.05118, 0.04982, 0.05028, 0.05093, 0.05131", \
-            "0.07476, 0.0713, 0.06915, 0.06904, 0.06971, 0.07033" \
+            "0.03076, 0.0319, 0.03333, 0.03403, 0.03441", \
+            "0.03053, 0.03138, 0.03303, 0.03319, 0.0335", \
+            "0.03234, 0.03286, 0.03418, 0.03509, 0.03467", \
+            "0.0433, 0.04302, 0.04381, 0.04481, 0.04539", \
+            "0.05901, 0.05802, 0.05829, 0.05922, 0.06005" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03729, 0.03794, 0.03817, 0.03896, 0.03948, 0.03974", \
-            "0.03877, 0.03757, 0.03778, 0.0386, 0.03893, 0.03919", \
-            "0.04312, 0.04102, 0.04028, 0.04073, 0.04141, 0.04173", \
-            "0.06357, 0.05954, 0.0559, 0.055, 0.05506, 0.05528", \
-            "0.09134, 0.08626, 0.07964, 0.07696, 0.07632, 0.0763" \
+            "0.02345, 0.02416, 0.02554, 0.02627, 0.02654", \
+            "0.02323, 0.0239, 0.02479, 0.02579, 0.02685", \
+            "0.02494, 0.02543, 0.02664, 0.02748, 0.02794", \
+            "0.03478, 0.03486, 0.03573, 0.03662, 0.03664", \
+            "0.04896, 0.04869, 0.04926, 0.0501, 0.05041" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04101, 0.04181, 0.04114, 0.0419, 0.0423, 0.04192", \
-            "0.04394, 0.04145, 0.04079, 0.0416, 0.04178, 0.04176", \
-            "0.0482, 0.04497, 0.04337, 0.04381, 0.0443, 0.04441", \
-            "0.06904, 0.06422, 0.05922, 0.05813, 0.05825, 0.05844", \
-            "0.09652, 0.09093, 0.083, 0.07982, 0.07922, 0.0793" \
+            "0.03863, 0.03952, 0.04091, 0.04157, 0.04216", \
+            "0.0384, 0.03927, 0.04098, 0.0413, 0.0415", \
+            "0.04012, 0.04081, 0.04218, 0.04304, 0.0428", \
+            "0.04996, 0.05018, 0.05127, 0.05227, 0.05267", \
+            "0.06417, 0.06395, 0.06475, 0.06572, 0.06594" \
           );
         }
       }
@@ -470,51 +469,51 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005401;
-      rise_capacitance : 0.005401;
-      rise_capacitance_range (0.0054, 0.005401);
-      fall_capacitance : 0.005401;
-      fall_capacitance_range (0.005401, 0.005401);
+      capacitance : 0.007516;
+      rise_capacitance : 0.007516;
+      rise_capacitance_range (0.002187, 0.01285);
+      fall_capacitance : 0.007516;
+      fall_capacitance_range (0.002187, 0.01284);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001839");
+          values ("-0.0006807");
         }
         fall_power (scalar) {
-          values ("0.009747");
+          values ("0.0006806");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005479;
-      rise_capacitance : 0.005478;
-      rise_capacitance_range (0.005415, 0.005541);
-      fall_capacitance : 0.005479;
-      fall_capacitance_range (0.005416, 0.005541);
+      capacitance : 0.007483;
+      rise_capacitance : 0.007483;
+      rise_capacitance_range (0.002213, 0.01275);
+      fall_capacitance : 0.007483;
+      fall_capacitance_range (0.002213, 0.01275);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008116");
+          values ("-0.001985");
         }
         fall_power (scalar) {
-          values ("0.008687");
+          values ("0.001985");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01172;
-      rise_capacitance : 0.01172;
-      rise_capacitance_range (0.009874, 0.01357);
-      fall_capacitance : 0.01172;
-      fall_capacitance_range (0.009874, 0.01357);
+      capacitance : 0.006857;
+      rise_capacitance : 0.006856;
+      rise_capacitance_range (0.005641, 0.008067);
+      fall_capacitance : 0.006857;
+      fall_capacitance_range (0.005642, 0.008068);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002893");
+          values ("-0.0016");
         }
         fall_power (scalar) {
-          values ("0.01762");
+          values ("0.01196");
         }
       }
     }

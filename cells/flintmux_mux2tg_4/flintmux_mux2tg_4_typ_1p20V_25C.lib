@@ -37,105 +37,104 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : flintmux_mux2tg_4_typ_1p20V_25C;
-  lu_table_template (flintmux_delay_5x6) {
+  lu_table_template (flintmux_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
-  power_lut_template (flintmux_power_5x6) {
+  power_lut_template (flintmux_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2tg_4) {
-    area : 30.8448;
-    cell_footprint : "mux2tg";
-    cell_leakage_power : 403.6;
+    area : 25.4016;
+    cell_leakage_power : 362.3;
     leakage_power () {
-      value : 434.9;
+      value : 437.6;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 447.5;
+      value : 427.9;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 508.3;
+      value : 436.5;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 349.4;
+      value : 298.2;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 357.8;
+      value : 286.8;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 520.1;
+      value : 427.7;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 310.1;
+      value : 285.7;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 300.8;
+      value : 298;
       when : "A0&A1&S";
     }
     pin (X) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.004;
-      max_capacitance : 1.2;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1606, 0.1849, 0.2427, 0.3601, 0.6092, 1.023", \
-            "0.1935, 0.2179, 0.2758, 0.3935, 0.6429, 1.056", \
-            "0.2839, 0.3085, 0.3663, 0.4845, 0.7342, 1.148", \
-            "0.5078, 0.5391, 0.6094, 0.7338, 0.9837, 1.396", \
-            "0.6858, 0.7225, 0.8076, 0.9438, 1.195, 1.607" \
+            "0.09891, 0.1134, 0.1569, 0.2676, 0.5154", \
+            "0.1322, 0.1467, 0.1901, 0.301, 0.5481", \
+            "0.2236, 0.2403, 0.2844, 0.395, 0.6431", \
+            "0.3989, 0.4265, 0.4838, 0.5943, 0.8409", \
+            "0.5219, 0.5569, 0.6324, 0.7513, 0.9964" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04808, 0.06466, 0.1187, 0.269, 0.6241, 1.223", \
-            "0.04817, 0.0648, 0.119, 0.2694, 0.6242, 1.223", \
-            "0.05015, 0.06613, 0.1198, 0.2695, 0.6241, 1.223", \
-            "0.08103, 0.09748, 0.1464, 0.2831, 0.6278, 1.224", \
-            "0.1162, 0.1335, 0.1834, 0.3072, 0.6371, 1.227" \
+            "0.02026, 0.03399, 0.09119, 0.2504, 0.6099", \
+            "0.02041, 0.03417, 0.0913, 0.2506, 0.6101", \
+            "0.02854, 0.04022, 0.09301, 0.2508, 0.6102", \
+            "0.06064, 0.07462, 0.1148, 0.2566, 0.6121", \
+            "0.09014, 0.1078, 0.1499, 0.2717, 0.6162" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1985, 0.2287, 0.2902, 0.3994, 0.6054, 0.9366", \
-            "0.2342, 0.2611, 0.3226, 0.432, 0.6383, 0.9693", \
-            "0.3243, 0.3512, 0.4127, 0.5228, 0.7298, 1.061", \
-            "0.5478, 0.5793, 0.6507, 0.7691, 0.9796, 1.311", \
-            "0.7194, 0.7551, 0.8382, 0.9685, 1.185, 1.517" \
+            "0.1067, 0.121, 0.1589, 0.248, 0.4459", \
+            "0.1366, 0.1509, 0.1888, 0.2776, 0.4747", \
+            "0.2254, 0.2413, 0.2807, 0.3702, 0.5679", \
+            "0.3963, 0.421, 0.472, 0.5645, 0.7615", \
+            "0.5162, 0.5474, 0.6133, 0.7153, 0.9122" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06349, 0.07928, 0.1248, 0.2352, 0.4903, 0.9298", \
-            "0.06353, 0.07932, 0.125, 0.2356, 0.4904, 0.9297", \
-            "0.06406, 0.07985, 0.1255, 0.2358, 0.4906, 0.9298", \
-            "0.09386, 0.1088, 0.1517, 0.2543, 0.4992, 0.9324", \
-            "0.1286, 0.1434, 0.1866, 0.2822, 0.5161, 0.9415" \
+            "0.02082, 0.0322, 0.07406, 0.1907, 0.4575", \
+            "0.02087, 0.03232, 0.07424, 0.1908, 0.4576", \
+            "0.02773, 0.03789, 0.07692, 0.1913, 0.4579", \
+            "0.05818, 0.06919, 0.1005, 0.2017, 0.462", \
+            "0.08685, 0.1004, 0.1326, 0.2199, 0.4683" \
           );
         }
       }
@@ -143,48 +142,48 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1562, 0.1803, 0.2377, 0.3549, 0.604, 1.018", \
-            "0.1895, 0.2137, 0.2711, 0.3886, 0.638, 1.051", \
-            "0.2819, 0.3062, 0.3636, 0.4816, 0.7313, 1.145", \
-            "0.5069, 0.5381, 0.6082, 0.7326, 0.9825, 1.395", \
-            "0.6848, 0.7215, 0.8066, 0.9427, 1.194, 1.606" \
+            "0.1037, 0.1182, 0.1617, 0.2724, 0.5201", \
+            "0.1342, 0.1487, 0.1922, 0.3029, 0.5502", \
+            "0.2248, 0.2415, 0.2855, 0.3962, 0.6443", \
+            "0.3995, 0.4272, 0.4844, 0.5949, 0.8415", \
+            "0.5222, 0.5573, 0.6327, 0.7516, 0.9967" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04725, 0.06373, 0.118, 0.2687, 0.6241, 1.223", \
-            "0.04739, 0.06388, 0.1182, 0.2689, 0.6241, 1.223", \
-            "0.04959, 0.06547, 0.1191, 0.2693, 0.6241, 1.223", \
-            "0.08109, 0.09737, 0.1462, 0.2829, 0.6279, 1.224", \
-            "0.1164, 0.1336, 0.1835, 0.3071, 0.6371, 1.228" \
+            "0.02028, 0.03401, 0.09118, 0.2504, 0.61", \
+            "0.0204, 0.03419, 0.09132, 0.2505, 0.6101", \
+            "0.0284, 0.04011, 0.09293, 0.2508, 0.6102", \
+            "0.06058, 0.07455, 0.1147, 0.2565, 0.6121", \
+            "0.09013, 0.1077, 0.1499, 0.2717, 0.6162" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2037, 0.2335, 0.2951, 0.4044, 0.6104, 0.9415", \
-            "0.2384, 0.2655, 0.3271, 0.4366, 0.6429, 0.974", \
-            "0.3272, 0.3541, 0.4158, 0.526, 0.733, 1.064", \
-            "0.5489, 0.5805, 0.6519, 0.7704, 0.9811, 1.312", \
-            "0.72, 0.7557, 0.8388, 0.9691, 1.186, 1.518" \
+            "0.1, 0.1143, 0.1522, 0.2413, 0.4387", \
+            "0.1331, 0.1474, 0.1852, 0.2742, 0.4713", \
+            "0.2228, 0.2388, 0.2782, 0.3678, 0.5655", \
+            "0.3942, 0.4189, 0.4699, 0.5625, 0.7595", \
+            "0.5144, 0.5456, 0.6116, 0.7136, 0.9105" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0636, 0.07946, 0.125, 0.2353, 0.4904, 0.9298", \
-            "0.06367, 0.07952, 0.1252, 0.2357, 0.4903, 0.9298", \
-            "0.06415, 0.08, 0.1257, 0.236, 0.4906, 0.9298", \
-            "0.0937, 0.1087, 0.1518, 0.2544, 0.4993, 0.9326", \
-            "0.1283, 0.1432, 0.1865, 0.2822, 0.5162, 0.9418" \
+            "0.02078, 0.03216, 0.07405, 0.1907, 0.4576", \
+            "0.02085, 0.03228, 0.07423, 0.1908, 0.4577", \
+            "0.02795, 0.03812, 0.07703, 0.1915, 0.4579", \
+            "0.0583, 0.06934, 0.1006, 0.2019, 0.4621", \
+            "0.0869, 0.1005, 0.1327, 0.2201, 0.4684" \
           );
         }
       }
@@ -194,48 +193,48 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.139, 0.1631, 0.2207, 0.3382, 0.5876, 1.001", \
-            "0.1694, 0.1936, 0.2512, 0.3689, 0.6184, 1.032", \
-            "0.2586, 0.2837, 0.3415, 0.4595, 0.7091, 1.123", \
-            "0.454, 0.4893, 0.5667, 0.692, 0.9409, 1.353", \
-            "0.6013, 0.6428, 0.739, 0.881, 1.13, 1.54" \
+            "0.135, 0.1495, 0.1929, 0.3036, 0.5507", \
+            "0.1699, 0.1845, 0.2281, 0.3399, 0.5891", \
+            "0.2394, 0.2539, 0.2975, 0.4093, 0.6591", \
+            "0.3652, 0.3799, 0.4234, 0.5349, 0.7841", \
+            "0.4579, 0.4727, 0.5162, 0.6276, 0.8764" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04715, 0.06361, 0.1179, 0.2687, 0.624, 1.223", \
-            "0.04722, 0.06368, 0.1182, 0.269, 0.624, 1.223", \
-            "0.05416, 0.06866, 0.1202, 0.2696, 0.6241, 1.223", \
-            "0.1025, 0.1192, 0.1629, 0.2893, 0.6302, 1.225", \
-            "0.1441, 0.1636, 0.2132, 0.322, 0.6411, 1.23" \
+            "0.02029, 0.03403, 0.0912, 0.2504, 0.61", \
+            "0.0203, 0.03409, 0.0913, 0.2506, 0.6101", \
+            "0.02026, 0.03402, 0.09128, 0.2504, 0.6101", \
+            "0.02076, 0.03436, 0.09131, 0.2505, 0.61", \
+            "0.02169, 0.03499, 0.09151, 0.2506, 0.6102" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1914, 0.221, 0.2828, 0.3922, 0.5986, 0.9301", \
-            "0.2208, 0.2478, 0.3095, 0.4192, 0.6257, 0.9567", \
-            "0.3069, 0.3336, 0.3951, 0.5052, 0.7122, 1.043", \
-            "0.5166, 0.5512, 0.628, 0.7476, 0.9581, 1.289", \
-            "0.6718, 0.712, 0.8051, 0.9407, 1.155, 1.486" \
+            "0.1459, 0.1602, 0.198, 0.2871, 0.4841", \
+            "0.1794, 0.1938, 0.2318, 0.3216, 0.5206", \
+            "0.2496, 0.2639, 0.3019, 0.3919, 0.5906", \
+            "0.3703, 0.3847, 0.4227, 0.5125, 0.7111", \
+            "0.4557, 0.4702, 0.5083, 0.598, 0.7963" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.06333, 0.07909, 0.1246, 0.2351, 0.4903, 0.9298", \
-            "0.06338, 0.07913, 0.1248, 0.2355, 0.4905, 0.9298", \
-            "0.06472, 0.08009, 0.1256, 0.2361, 0.4905, 0.9297", \
-            "0.1168, 0.1309, 0.1684, 0.2623, 0.5037, 0.9348", \
-            "0.161, 0.177, 0.2181, 0.3006, 0.5227, 0.9459" \
+            "0.02084, 0.0322, 0.07407, 0.1908, 0.4576", \
+            "0.02083, 0.03226, 0.0742, 0.1909, 0.4579", \
+            "0.02083, 0.03225, 0.07421, 0.1909, 0.4579", \
+            "0.02119, 0.03252, 0.07434, 0.1909, 0.4578", \
+            "0.0218, 0.03302, 0.07452, 0.1911, 0.4576" \
           );
         }
       }
@@ -245,48 +244,48 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1692, 0.2016, 0.2593, 0.3766, 0.626, 1.04", \
-            "0.2107, 0.2351, 0.2928, 0.4105, 0.6599, 1.073", \
-            "0.2976, 0.3221, 0.3801, 0.4983, 0.7483, 1.162", \
-            "0.4532, 0.478, 0.5363, 0.6541, 0.9028, 1.315", \
-            "0.5621, 0.5879, 0.6474, 0.766, 1.015, 1.428" \
+            "0.1139, 0.1284, 0.1719, 0.2824, 0.5295", \
+            "0.1467, 0.1612, 0.2047, 0.3158, 0.5632", \
+            "0.2196, 0.2345, 0.2781, 0.3894, 0.638", \
+            "0.3544, 0.3717, 0.4164, 0.5272, 0.7754", \
+            "0.45, 0.4702, 0.5171, 0.6277, 0.8754" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04832, 0.06484, 0.1189, 0.2691, 0.6241, 1.223", \
-            "0.04836, 0.06496, 0.1191, 0.2695, 0.6243, 1.223", \
-            "0.04853, 0.06523, 0.1193, 0.2695, 0.6241, 1.223", \
-            "0.05101, 0.06714, 0.1201, 0.2688, 0.6222, 1.221", \
-            "0.05595, 0.07169, 0.1231, 0.2704, 0.6233, 1.22" \
+            "0.02017, 0.03397, 0.09118, 0.2504, 0.61", \
+            "0.02022, 0.03404, 0.09128, 0.2505, 0.61", \
+            "0.02192, 0.03517, 0.09152, 0.2504, 0.6102", \
+            "0.02947, 0.04147, 0.0938, 0.2508, 0.6101", \
+            "0.03689, 0.04898, 0.09742, 0.2518, 0.6103" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.204, 0.231, 0.2925, 0.4018, 0.6079, 0.9397", \
-            "0.2387, 0.2657, 0.3273, 0.4363, 0.6433, 0.9743", \
-            "0.3262, 0.3532, 0.415, 0.5252, 0.7323, 1.063", \
-            "0.4903, 0.5172, 0.5786, 0.6881, 0.8935, 1.222", \
-            "0.6103, 0.6374, 0.6994, 0.8097, 1.016, 1.346" \
+            "0.1087, 0.123, 0.1609, 0.2498, 0.4466", \
+            "0.1425, 0.1568, 0.1947, 0.2838, 0.481", \
+            "0.2131, 0.2276, 0.2657, 0.3553, 0.5536", \
+            "0.3518, 0.3679, 0.4075, 0.4972, 0.695", \
+            "0.454, 0.4724, 0.5144, 0.6047, 0.8022" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0636, 0.07947, 0.1251, 0.2353, 0.4903, 0.9298", \
-            "0.06368, 0.07952, 0.1253, 0.2358, 0.4905, 0.9298", \
-            "0.06355, 0.07937, 0.1252, 0.2358, 0.4904, 0.9297", \
-            "0.06394, 0.0796, 0.125, 0.2339, 0.4866, 0.9267", \
-            "0.06627, 0.08176, 0.1268, 0.2361, 0.4889, 0.9258" \
+            "0.02077, 0.03214, 0.07403, 0.1908, 0.4575", \
+            "0.02078, 0.03222, 0.07417, 0.1911, 0.4578", \
+            "0.0217, 0.03295, 0.07452, 0.191, 0.4577", \
+            "0.02787, 0.03819, 0.07725, 0.1916, 0.4577", \
+            "0.03511, 0.04519, 0.08191, 0.1935, 0.4582" \
           );
         }
       }
@@ -294,175 +293,175 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1692, 0.2016, 0.2593, 0.3766, 0.626, 1.04", \
-            "0.2107, 0.2351, 0.2928, 0.4105, 0.6599, 1.073", \
-            "0.2976, 0.3221, 0.3801, 0.4983, 0.7483, 1.162", \
-            "0.454, 0.4893, 0.5667, 0.692, 0.9409, 1.353", \
-            "0.6013, 0.6428, 0.739, 0.881, 1.13, 1.54" \
+            "0.135, 0.1495, 0.1929, 0.3036, 0.5507", \
+            "0.1699, 0.1845, 0.2281, 0.3399, 0.5891", \
+            "0.2394, 0.2539, 0.2975, 0.4093, 0.6591", \
+            "0.3652, 0.3799, 0.4234, 0.5349, 0.7841", \
+            "0.4579, 0.4727, 0.5171, 0.6277, 0.8764" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04832, 0.06484, 0.1189, 0.2691, 0.6241, 1.223", \
-            "0.04836, 0.06496, 0.1191, 0.2695, 0.6243, 1.223", \
-            "0.05416, 0.06866, 0.1202, 0.2696, 0.6241, 1.223", \
-            "0.1025, 0.1192, 0.1629, 0.2893, 0.6302, 1.225", \
-            "0.1441, 0.1636, 0.2132, 0.322, 0.6411, 1.23" \
+            "0.02029, 0.03403, 0.0912, 0.2504, 0.61", \
+            "0.0203, 0.03409, 0.0913, 0.2506, 0.6101", \
+            "0.02192, 0.03517, 0.09152, 0.2504, 0.6102", \
+            "0.02947, 0.04147, 0.0938, 0.2508, 0.6101", \
+            "0.03689, 0.04898, 0.09742, 0.2518, 0.6103" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.204, 0.231, 0.2925, 0.4018, 0.6079, 0.9397", \
-            "0.2387, 0.2657, 0.3273, 0.4363, 0.6433, 0.9743", \
-            "0.3262, 0.3532, 0.415, 0.5252, 0.7323, 1.063", \
-            "0.5166, 0.5512, 0.628, 0.7476, 0.9581, 1.289", \
-            "0.6718, 0.712, 0.8051, 0.9407, 1.155, 1.486" \
+            "0.1459, 0.1602, 0.198, 0.2871, 0.4841", \
+            "0.1794, 0.1938, 0.2318, 0.3216, 0.5206", \
+            "0.2496, 0.2639, 0.3019, 0.3919, 0.5906", \
+            "0.3703, 0.3847, 0.4227, 0.5125, 0.7111", \
+            "0.4557, 0.4724, 0.5144, 0.6047, 0.8022" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0636, 0.07947, 0.1251, 0.2353, 0.4903, 0.9298", \
-            "0.06368, 0.07952, 0.1253, 0.2358, 0.4905, 0.9298", \
-            "0.06472, 0.08009, 0.1256, 0.2361, 0.4905, 0.9297", \
-            "0.1168, 0.1309, 0.1684, 0.2623, 0.5037, 0.9348", \
-            "0.161, 0.177, 0.2181, 0.3006, 0.5227, 0.9459" \
+            "0.02084, 0.0322, 0.07407, 0.1908, 0.4576", \
+            "0.02083, 0.03226, 0.0742, 0.1911, 0.4579", \
+            "0.0217, 0.03295, 0.07452, 0.191, 0.4579", \
+            "0.02787, 0.03819, 0.07725, 0.1916, 0.4578", \
+            "0.03511, 0.04519, 0.08191, 0.1935, 0.4582" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02068, 0.0242, 0.0249, 0.02582, 0.02629, 0.02651", \
-            "0.02415, 0.02401, 0.02466, 0.02552, 0.02591, 0.02612", \
-            "0.02446, 0.02412, 0.02442, 0.02513, 0.02572, 0.02605", \
-            "0.02925, 0.02744, 0.02649, 0.02651, 0.02698, 0.02739", \
-            "0.03682, 0.0334, 0.0309, 0.03007, 0.03009, 0.03038" \
+            "0.01174, 0.01243, 0.01353, 0.01417, 0.01467", \
+            "0.01138, 0.01202, 0.01332, 0.01351, 0.01393", \
+            "0.01239, 0.01257, 0.01324, 0.01394, 0.01451", \
+            "0.02015, 0.01914, 0.0188, 0.01914, 0.01967", \
+            "0.03159, 0.02926, 0.02783, 0.02757, 0.02784" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01898, 0.03132, 0.03169, 0.03253, 0.03276, 0.03239", \
-            "0.03167, 0.03096, 0.03143, 0.03226, 0.03252, 0.03236", \
-            "0.03226, 0.03119, 0.03123, 0.03199, 0.03256, 0.03253", \
-            "0.03772, 0.03511, 0.03349, 0.03347, 0.03396, 0.0342", \
-            "0.04555, 0.04158, 0.03807, 0.03706, 0.03714, 0.03741" \
+            "0.02927, 0.03014, 0.0313, 0.03174, 0.03137", \
+            "0.02902, 0.02981, 0.03099, 0.03123, 0.03047", \
+            "0.02982, 0.03012, 0.03103, 0.03185, 0.03222", \
+            "0.03721, 0.03612, 0.03596, 0.03652, 0.03709", \
+            "0.04837, 0.04598, 0.04461, 0.04462, 0.04507" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01822, 0.02069, 0.02143, 0.02235, 0.02283, 0.02303", \
-            "0.02056, 0.02047, 0.02118, 0.02206, 0.02245, 0.02264", \
-            "0.02087, 0.02055, 0.02087, 0.0216, 0.02217, 0.02249", \
-            "0.02567, 0.02386, 0.02291, 0.02294, 0.0234, 0.02382", \
-            "0.03325, 0.02982, 0.02732, 0.02649, 0.02651, 0.0268" \
+            "0.01446, 0.01514, 0.01624, 0.01685, 0.01722", \
+            "0.01416, 0.01477, 0.01558, 0.01623, 0.01664", \
+            "0.01514, 0.01533, 0.016, 0.01671, 0.01725", \
+            "0.02291, 0.0219, 0.02157, 0.0219, 0.02244", \
+            "0.03435, 0.03202, 0.03059, 0.03034, 0.03061" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02129, 0.03491, 0.03524, 0.03611, 0.03634, 0.03588", \
-            "0.03521, 0.03452, 0.03497, 0.03578, 0.03602, 0.03586", \
-            "0.03579, 0.03473, 0.03476, 0.03553, 0.0361, 0.03609", \
-            "0.04121, 0.03861, 0.037, 0.03699, 0.03748, 0.03773", \
-            "0.04903, 0.04507, 0.04158, 0.04058, 0.04066, 0.04094" \
+            "0.02659, 0.02745, 0.02861, 0.02903, 0.02794", \
+            "0.02623, 0.02703, 0.0281, 0.02842, 0.02851", \
+            "0.02704, 0.02734, 0.02824, 0.02906, 0.02946", \
+            "0.03443, 0.03334, 0.03318, 0.03374, 0.03431", \
+            "0.0456, 0.0432, 0.04183, 0.04184, 0.04229" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01802, 0.01976, 0.02069, 0.02164, 0.02182, 0.02195", \
-            "0.01872, 0.0187, 0.01952, 0.02042, 0.02075, 0.0209", \
-            "0.01924, 0.01876, 0.01904, 0.01984, 0.02044, 0.02073", \
-            "0.02754, 0.02484, 0.02338, 0.02332, 0.02374, 0.02413", \
-            "0.03943, 0.03511, 0.03151, 0.03054, 0.03054, 0.0308" \
+            "0.01421, 0.01493, 0.01595, 0.01659, 0.01687", \
+            "0.0139, 0.01462, 0.01616, 0.01646, 0.0166", \
+            "0.01409, 0.01476, 0.01583, 0.01647, 0.0164", \
+            "0.01647, 0.01708, 0.01811, 0.01893, 0.01951", \
+            "0.02041, 0.02094, 0.02192, 0.02254, 0.02315" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02845, 0.03855, 0.03906, 0.03988, 0.03995, 0.03929", \
-            "0.0381, 0.03744, 0.03803, 0.03888, 0.03893, 0.03879", \
-            "0.03885, 0.03775, 0.03781, 0.0386, 0.03915, 0.03909", \
-            "0.0484, 0.04498, 0.0426, 0.04242, 0.04283, 0.04303", \
-            "0.06067, 0.05593, 0.05098, 0.04969, 0.04969, 0.04992" \
+            "0.03705, 0.03786, 0.03913, 0.03945, 0.0419", \
+            "0.03676, 0.0376, 0.03907, 0.03921, 0.03965", \
+            "0.03704, 0.03786, 0.03903, 0.03965, 0.03975", \
+            "0.03948, 0.04023, 0.04138, 0.0419, 0.0418", \
+            "0.04341, 0.04409, 0.04521, 0.04593, 0.04639" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02849, 0.04047, 0.04095, 0.04177, 0.04225, 0.04212", \
-            "0.04019, 0.04022, 0.04079, 0.04145, 0.0418, 0.04206", \
-            "0.04144, 0.0413, 0.04182, 0.04249, 0.0431, 0.04337", \
-            "0.04609, 0.04572, 0.04601, 0.04667, 0.04722, 0.04754", \
-            "0.05273, 0.05211, 0.05215, 0.05272, 0.05328, 0.05365" \
+            "0.02343, 0.02409, 0.02524, 0.02578, 0.0215", \
+            "0.02291, 0.02361, 0.0244, 0.02553, 0.02973", \
+            "0.02308, 0.0236, 0.02458, 0.02511, 0.02601", \
+            "0.0261, 0.0263, 0.02706, 0.02986, 0.02803", \
+            "0.03103, 0.03099, 0.03152, 0.03225, 0.03278" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01569, 0.02708, 0.02729, 0.02818, 0.02863, 0.02903", \
-            "0.02751, 0.02679, 0.02722, 0.02792, 0.02838, 0.02862", \
-            "0.02861, 0.0277, 0.02799, 0.02876, 0.02937, 0.02963", \
-            "0.03315, 0.03207, 0.03215, 0.03288, 0.03346, 0.03377", \
-            "0.03973, 0.03849, 0.03836, 0.039, 0.0396, 0.03995" \
+            "0.02495, 0.02587, 0.02705, 0.02748, 0.0276", \
+            "0.02437, 0.02525, 0.02636, 0.02679, 0.02636", \
+            "0.02445, 0.02516, 0.0263, 0.02699, 0.02766", \
+            "0.02738, 0.02771, 0.02867, 0.02952, 0.02998", \
+            "0.03228, 0.03229, 0.03303, 0.03388, 0.03434" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02326, 0.03011, 0.03082, 0.0317, 0.03203, 0.03204", \
-            "0.02946, 0.02946, 0.03016, 0.03094, 0.03127, 0.03148", \
-            "0.03034, 0.03003, 0.03043, 0.03116, 0.03177, 0.03205", \
-            "0.03682, 0.03528, 0.03469, 0.03499, 0.03548, 0.03583", \
-            "0.04608, 0.04361, 0.04183, 0.04163, 0.04191, 0.04222" \
+            "0.01882, 0.01951, 0.0206, 0.02118, 0.01919", \
+            "0.01841, 0.01911, 0.02028, 0.02099, 0.02316", \
+            "0.01859, 0.01918, 0.0202, 0.02079, 0.0212", \
+            "0.02129, 0.02169, 0.02259, 0.02439, 0.02377", \
+            "0.02572, 0.02597, 0.02672, 0.0274, 0.02796" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02207, 0.03282, 0.03318, 0.03403, 0.03429, 0.03416", \
-            "0.03281, 0.03212, 0.03263, 0.0334, 0.03366, 0.0337", \
-            "0.03373, 0.03273, 0.0329, 0.03368, 0.03426, 0.03436", \
-            "0.04077, 0.03853, 0.03737, 0.03765, 0.03815, 0.0384", \
-            "0.0502, 0.04721, 0.04467, 0.04435, 0.04465, 0.04494" \
+            "0.031, 0.03186, 0.03309, 0.03346, 0.03475", \
+            "0.03057, 0.03142, 0.03272, 0.033, 0.033", \
+            "0.03074, 0.03151, 0.03266, 0.03332, 0.03371", \
+            "0.03343, 0.03397, 0.03503, 0.03571, 0.03589", \
+            "0.03784, 0.03819, 0.03912, 0.03991, 0.04036" \
           );
         }
       }
@@ -470,51 +469,51 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005229;
-      rise_capacitance : 0.005229;
-      rise_capacitance_range (0.005229, 0.005229);
-      fall_capacitance : 0.005229;
-      fall_capacitance_range (0.005229, 0.00523);
+      capacitance : 0.007354;
+      rise_capacitance : 0.007354;
+      rise_capacitance_range (0.002245, 0.01246);
+      fall_capacitance : 0.007353;
+      fall_capacitance_range (0.002244, 0.01246);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001507");
+          values ("-0.0006177");
         }
         fall_power (scalar) {
-          values ("0.007704");
+          values ("0.0006175");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005307;
-      rise_capacitance : 0.005307;
-      rise_capacitance_range (0.005244, 0.005369);
-      fall_capacitance : 0.005307;
-      fall_capacitance_range (0.005245, 0.00537);
+      capacitance : 0.007321;
+      rise_capacitance : 0.007321;
+      rise_capacitance_range (0.002271, 0.01237);
+      fall_capacitance : 0.007321;
+      fall_capacitance_range (0.00227, 0.01237);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006672");
+          values ("-0.001688");
         }
         fall_power (scalar) {
-          values ("0.006834");
+          values ("0.001688");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01146;
-      rise_capacitance : 0.01146;
-      rise_capacitance_range (0.009687, 0.01322);
-      fall_capacitance : 0.01146;
-      fall_capacitance_range (0.009688, 0.01323);
+      capacitance : 0.006595;
+      rise_capacitance : 0.006595;
+      rise_capacitance_range (0.005458, 0.007728);
+      fall_capacitance : 0.006595;
+      fall_capacitance_range (0.005458, 0.007729);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002216");
+          values ("-0.001302");
         }
         fall_power (scalar) {
-          values ("0.01423");
+          values ("0.009438");
         }
       }
     }

@@ -37,32 +37,31 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_mux2ti_2_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x6) {
+  lu_table_template (flintmux_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
-  power_lut_template (flintmux_power_5x6) {
+  power_lut_template (flintmux_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 21.7728;
-    cell_footprint : "mux2ti";
-    cell_leakage_power : 441.9;
+    area : 16.3296;
+    cell_leakage_power : 399.5;
     leakage_power () {
-      value : 638.4;
+      value : 535.4;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 503.9;
+      value : 501.8;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 587;
+      value : 485.3;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -70,72 +69,72 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 414.3;
+      value : 405.9;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 452.5;
+      value : 451.7;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 397.7;
+      value : 332.7;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 263.2;
+      value : 204.8;
       when : "A0&A1&S";
     }
     pin (X) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.002;
-      max_capacitance : 0.6;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08682, 0.1002, 0.1341, 0.2071, 0.365, 0.6275", \
-            "0.1146, 0.1279, 0.1617, 0.235, 0.3929, 0.6552", \
-            "0.1816, 0.1969, 0.2328, 0.3068, 0.465, 0.7272", \
-            "0.3075, 0.3282, 0.3761, 0.4553, 0.613, 0.875", \
-            "0.4007, 0.4246, 0.4834, 0.5748, 0.7353, 0.9976" \
+            "0.07982, 0.09274, 0.1254, 0.1976, 0.3554", \
+            "0.1038, 0.1167, 0.1494, 0.2219, 0.3797", \
+            "0.158, 0.1726, 0.2073, 0.2804, 0.4386", \
+            "0.2718, 0.2911, 0.3353, 0.413, 0.5714", \
+            "0.3644, 0.3867, 0.44, 0.5264, 0.688" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02547, 0.03563, 0.07023, 0.1677, 0.3964, 0.7804", \
-            "0.02552, 0.03577, 0.07047, 0.1679, 0.3968, 0.7804", \
-            "0.03671, 0.04596, 0.07692, 0.1703, 0.3966, 0.7805", \
-            "0.06629, 0.07662, 0.1071, 0.186, 0.4023, 0.7832", \
-            "0.09247, 0.1038, 0.1397, 0.213, 0.4146, 0.7885" \
+            "0.02127, 0.03133, 0.06641, 0.1654, 0.3949", \
+            "0.02139, 0.03144, 0.06665, 0.1656, 0.395", \
+            "0.02786, 0.03776, 0.07073, 0.167, 0.3954", \
+            "0.04879, 0.05978, 0.0907, 0.1772, 0.3991", \
+            "0.06886, 0.08057, 0.1142, 0.1942, 0.4085" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1102, 0.1244, 0.1587, 0.2255, 0.3603, 0.5801", \
-            "0.135, 0.1492, 0.1835, 0.2503, 0.3851, 0.605", \
-            "0.2038, 0.2191, 0.2552, 0.3227, 0.458, 0.6778", \
-            "0.3351, 0.3549, 0.4008, 0.4755, 0.6133, 0.8338", \
-            "0.4348, 0.4575, 0.5125, 0.599, 0.743, 0.9641" \
+            "0.09278, 0.1063, 0.1381, 0.2021, 0.3352", \
+            "0.1148, 0.1281, 0.1601, 0.2243, 0.3577", \
+            "0.1642, 0.1788, 0.2129, 0.2784, 0.4122", \
+            "0.2627, 0.2812, 0.3235, 0.3954, 0.531", \
+            "0.3348, 0.3559, 0.406, 0.4866, 0.6273" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02972, 0.03969, 0.06928, 0.1448, 0.3223, 0.6258", \
-            "0.02981, 0.03971, 0.06961, 0.1453, 0.3227, 0.6258", \
-            "0.03916, 0.0481, 0.07584, 0.148, 0.3234, 0.6258", \
-            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326, 0.6309", \
-            "0.09465, 0.105, 0.1355, 0.1954, 0.3482, 0.6375" \
+            "0.02368, 0.03281, 0.06164, 0.1383, 0.3184", \
+            "0.02371, 0.03291, 0.06179, 0.1386, 0.3188", \
+            "0.02991, 0.03889, 0.06651, 0.1411, 0.3191", \
+            "0.04993, 0.05937, 0.08629, 0.1544, 0.3259", \
+            "0.06935, 0.07933, 0.1081, 0.1729, 0.3382" \
           );
         }
       }
@@ -143,48 +142,48 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08669, 0.1001, 0.1339, 0.2069, 0.3648, 0.6273", \
-            "0.1145, 0.1278, 0.1615, 0.2348, 0.3927, 0.655", \
-            "0.1816, 0.1969, 0.2328, 0.3067, 0.4649, 0.7271", \
-            "0.3074, 0.3281, 0.376, 0.4552, 0.6129, 0.8749", \
-            "0.4007, 0.4246, 0.4833, 0.5748, 0.7352, 0.9975" \
+            "0.07841, 0.09125, 0.1238, 0.196, 0.3537", \
+            "0.1032, 0.116, 0.1486, 0.221, 0.3788", \
+            "0.1579, 0.1724, 0.2071, 0.2802, 0.4384", \
+            "0.2718, 0.2911, 0.3354, 0.413, 0.5715", \
+            "0.3645, 0.3868, 0.4401, 0.5265, 0.688" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02543, 0.03559, 0.0702, 0.1677, 0.3964, 0.7804", \
-            "0.0255, 0.03574, 0.07045, 0.1679, 0.3968, 0.7804", \
-            "0.03671, 0.04596, 0.07693, 0.1703, 0.3966, 0.7805", \
-            "0.0663, 0.07664, 0.1071, 0.186, 0.4023, 0.7832", \
-            "0.09253, 0.1038, 0.1397, 0.213, 0.4146, 0.7885" \
+            "0.02107, 0.03108, 0.06623, 0.1653, 0.3949", \
+            "0.02116, 0.03121, 0.06647, 0.1655, 0.395", \
+            "0.02782, 0.0377, 0.07066, 0.167, 0.3954", \
+            "0.04885, 0.05983, 0.09071, 0.1771, 0.3992", \
+            "0.06892, 0.08064, 0.1142, 0.1942, 0.4085" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1102, 0.1244, 0.1588, 0.2254, 0.3602, 0.58", \
-            "0.1351, 0.1493, 0.1836, 0.2503, 0.3851, 0.605", \
-            "0.2039, 0.2192, 0.2553, 0.3228, 0.458, 0.6779", \
-            "0.3352, 0.355, 0.4009, 0.4755, 0.6134, 0.8338", \
-            "0.4349, 0.4576, 0.5125, 0.599, 0.7431, 0.9641" \
+            "0.09495, 0.1085, 0.1404, 0.2044, 0.3376", \
+            "0.1162, 0.1296, 0.1616, 0.2258, 0.3593", \
+            "0.165, 0.1797, 0.2138, 0.2794, 0.4133", \
+            "0.2632, 0.2816, 0.324, 0.3958, 0.5315", \
+            "0.3351, 0.3562, 0.4063, 0.4869, 0.6276" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02975, 0.03973, 0.0693, 0.1448, 0.3223, 0.6257", \
-            "0.02984, 0.03972, 0.06962, 0.1453, 0.3227, 0.6258", \
-            "0.03916, 0.04812, 0.07575, 0.148, 0.3234, 0.6258", \
-            "0.06842, 0.07796, 0.1051, 0.1679, 0.3326, 0.6309", \
-            "0.09467, 0.105, 0.1355, 0.1954, 0.3482, 0.6375" \
+            "0.02371, 0.03288, 0.06173, 0.1384, 0.3184", \
+            "0.02376, 0.033, 0.06195, 0.1387, 0.3188", \
+            "0.02993, 0.03893, 0.06667, 0.1412, 0.3191", \
+            "0.0499, 0.05937, 0.08617, 0.1545, 0.3261", \
+            "0.06931, 0.07929, 0.108, 0.173, 0.3383" \
           );
         }
       }
@@ -194,48 +193,48 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.08766, 0.101, 0.1348, 0.208, 0.3658, 0.6283", \
-            "0.1123, 0.1257, 0.1595, 0.2327, 0.391, 0.6532", \
-            "0.1691, 0.184, 0.2199, 0.294, 0.4526, 0.7147", \
-            "0.2868, 0.3064, 0.352, 0.4314, 0.5902, 0.8522", \
-            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078, 0.9708" \
+            "0.06396, 0.07688, 0.1095, 0.1817, 0.3393", \
+            "0.09187, 0.1046, 0.1371, 0.2094, 0.3668", \
+            "0.1458, 0.1617, 0.1976, 0.2707, 0.4288", \
+            "0.2481, 0.2696, 0.3191, 0.3986, 0.556", \
+            "0.3273, 0.3517, 0.4121, 0.5052, 0.6667" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02363, 0.03387, 0.069, 0.1673, 0.3964, 0.7804", \
-            "0.02366, 0.03401, 0.0692, 0.1675, 0.3968, 0.7804", \
-            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967, 0.7806", \
-            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012, 0.7829", \
-            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108, 0.7878" \
+            "0.0209, 0.03089, 0.06614, 0.1653, 0.3949", \
+            "0.02157, 0.03142, 0.06649, 0.1655, 0.3952", \
+            "0.03407, 0.04327, 0.07352, 0.1678, 0.3954", \
+            "0.06275, 0.07397, 0.1035, 0.1822, 0.4004", \
+            "0.08874, 0.1011, 0.1362, 0.2081, 0.4137" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.111, 0.1254, 0.1596, 0.2258, 0.3603, 0.58", \
-            "0.1324, 0.1466, 0.181, 0.2475, 0.382, 0.6019", \
-            "0.1856, 0.2009, 0.2371, 0.305, 0.4397, 0.6597", \
-            "0.2982, 0.3171, 0.3614, 0.4362, 0.5735, 0.7938", \
-            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852, 0.9072" \
+            "0.07384, 0.08726, 0.1192, 0.183, 0.3156", \
+            "0.09992, 0.113, 0.1447, 0.2087, 0.3417", \
+            "0.1515, 0.167, 0.2021, 0.268, 0.4018", \
+            "0.2443, 0.2649, 0.3116, 0.3849, 0.5196", \
+            "0.3136, 0.3372, 0.3938, 0.4797, 0.6203" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02807, 0.03761, 0.06696, 0.1431, 0.3217, 0.6256", \
-            "0.02809, 0.03768, 0.06713, 0.1434, 0.3222, 0.6257", \
-            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225, 0.6257", \
-            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308, 0.6301", \
-            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434, 0.6369" \
+            "0.02322, 0.03236, 0.0614, 0.1383, 0.3184", \
+            "0.0231, 0.0324, 0.06143, 0.1384, 0.3184", \
+            "0.03538, 0.04366, 0.06948, 0.1424, 0.3199", \
+            "0.06299, 0.07274, 0.09791, 0.1594, 0.3272", \
+            "0.08795, 0.09917, 0.1283, 0.1862, 0.3431" \
           );
         }
       }
@@ -245,48 +244,48 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994, 0.6632", \
-            "0.1497, 0.1631, 0.197, 0.2705, 0.4286, 0.6908", \
-            "0.1956, 0.2091, 0.243, 0.3164, 0.4757, 0.7379", \
-            "0.2772, 0.291, 0.3252, 0.3988, 0.5575, 0.8196", \
-            "0.3346, 0.349, 0.3842, 0.4579, 0.6167, 0.8788" \
+            "0.09302, 0.106, 0.1385, 0.2108, 0.3684", \
+            "0.1201, 0.133, 0.1657, 0.2384, 0.3961", \
+            "0.1581, 0.171, 0.2035, 0.2757, 0.4348", \
+            "0.2233, 0.2367, 0.2698, 0.3427, 0.5014", \
+            "0.2653, 0.2798, 0.3141, 0.3877, 0.5471" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02372, 0.034, 0.06909, 0.1674, 0.3964, 0.7805", \
-            "0.02379, 0.03407, 0.06924, 0.1676, 0.3966, 0.7804", \
-            "0.02399, 0.03427, 0.06924, 0.1674, 0.3967, 0.7805", \
-            "0.02559, 0.03576, 0.07028, 0.1679, 0.3965, 0.7802", \
-            "0.0282, 0.03833, 0.07207, 0.1686, 0.3969, 0.7804" \
+            "0.0213, 0.03135, 0.06645, 0.1654, 0.3949", \
+            "0.02128, 0.03141, 0.06659, 0.1655, 0.3951", \
+            "0.02115, 0.0312, 0.06636, 0.1653, 0.3953", \
+            "0.02365, 0.03346, 0.06765, 0.1661, 0.395", \
+            "0.02773, 0.0374, 0.07025, 0.168, 0.396" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882, 0.6088", \
-            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173, 0.6371", \
-            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636, 0.6835", \
-            "0.3023, 0.3166, 0.3511, 0.4178, 0.5523, 0.772", \
-            "0.371, 0.3858, 0.421, 0.4881, 0.6228, 0.8426" \
+            "0.1071, 0.1204, 0.1523, 0.2163, 0.3492", \
+            "0.1325, 0.1459, 0.1779, 0.2422, 0.3747", \
+            "0.1723, 0.1855, 0.2172, 0.281, 0.4151", \
+            "0.255, 0.2684, 0.3006, 0.3651, 0.4993", \
+            "0.3227, 0.3368, 0.3701, 0.4356, 0.5716" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217, 0.6255", \
-            "0.02815, 0.03775, 0.06723, 0.1432, 0.3221, 0.6256", \
-            "0.02811, 0.03762, 0.06707, 0.1433, 0.3221, 0.6256", \
-            "0.02904, 0.03851, 0.06783, 0.1436, 0.3216, 0.625", \
-            "0.03129, 0.04065, 0.06949, 0.1446, 0.3223, 0.6255" \
+            "0.02371, 0.03288, 0.06176, 0.1384, 0.3184", \
+            "0.02372, 0.03293, 0.06192, 0.1387, 0.3187", \
+            "0.02332, 0.03253, 0.06132, 0.1382, 0.3185", \
+            "0.02503, 0.03416, 0.06268, 0.1392, 0.3187", \
+            "0.02878, 0.0376, 0.06525, 0.1415, 0.3223" \
           );
         }
       }
@@ -294,175 +293,175 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1206, 0.1344, 0.1681, 0.2413, 0.3994, 0.6632", \
-            "0.1497, 0.1631, 0.197, 0.2705, 0.4286, 0.6908", \
-            "0.1956, 0.2091, 0.243, 0.3164, 0.4757, 0.7379", \
-            "0.2868, 0.3064, 0.352, 0.4314, 0.5902, 0.8522", \
-            "0.3799, 0.4023, 0.4572, 0.5459, 0.7078, 0.9708" \
+            "0.09302, 0.106, 0.1385, 0.2108, 0.3684", \
+            "0.1201, 0.133, 0.1657, 0.2384, 0.3961", \
+            "0.1581, 0.171, 0.2035, 0.2757, 0.4348", \
+            "0.2481, 0.2696, 0.3191, 0.3986, 0.556", \
+            "0.3273, 0.3517, 0.4121, 0.5052, 0.6667" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02372, 0.034, 0.06909, 0.1674, 0.3964, 0.7805", \
-            "0.02379, 0.03407, 0.06924, 0.1676, 0.3968, 0.7804", \
-            "0.03026, 0.04029, 0.07356, 0.1693, 0.3967, 0.7806", \
-            "0.0526, 0.06372, 0.09518, 0.1806, 0.4012, 0.7829", \
-            "0.07421, 0.08599, 0.1203, 0.1993, 0.4108, 0.7878" \
+            "0.0213, 0.03135, 0.06645, 0.1654, 0.3949", \
+            "0.02157, 0.03142, 0.06659, 0.1655, 0.3952", \
+            "0.03407, 0.04327, 0.07352, 0.1678, 0.3954", \
+            "0.06275, 0.07397, 0.1035, 0.1822, 0.4004", \
+            "0.08874, 0.1011, 0.1362, 0.2081, 0.4137" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.1387, 0.1529, 0.1872, 0.2535, 0.3882, 0.6088", \
-            "0.1674, 0.1817, 0.2161, 0.2825, 0.4173, 0.6371", \
-            "0.2134, 0.2276, 0.2618, 0.3283, 0.4636, 0.6835", \
-            "0.3023, 0.3171, 0.3614, 0.4362, 0.5735, 0.7938", \
-            "0.3854, 0.4069, 0.4587, 0.5426, 0.6852, 0.9072" \
+            "0.1071, 0.1204, 0.1523, 0.2163, 0.3492", \
+            "0.1325, 0.1459, 0.1779, 0.2422, 0.3747", \
+            "0.1723, 0.1855, 0.2172, 0.281, 0.4151", \
+            "0.255, 0.2684, 0.3116, 0.3849, 0.5196", \
+            "0.3227, 0.3372, 0.3938, 0.4797, 0.6203" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02813, 0.03764, 0.06703, 0.1431, 0.3217, 0.6256", \
-            "0.02815, 0.03775, 0.06723, 0.1434, 0.3222, 0.6257", \
-            "0.03394, 0.04327, 0.07177, 0.1457, 0.3225, 0.6257", \
-            "0.05506, 0.0647, 0.09263, 0.1609, 0.3308, 0.6301", \
-            "0.07589, 0.08589, 0.1154, 0.1808, 0.3434, 0.6369" \
+            "0.02371, 0.03288, 0.06176, 0.1384, 0.3184", \
+            "0.02372, 0.03293, 0.06192, 0.1387, 0.3187", \
+            "0.03538, 0.04366, 0.06948, 0.1424, 0.3199", \
+            "0.06299, 0.07274, 0.09791, 0.1594, 0.3272", \
+            "0.08795, 0.09917, 0.1283, 0.1862, 0.3431" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01407, 0.0141, 0.01469, 0.01524, 0.0156, 0.01559", \
-            "0.01372, 0.01365, 0.01409, 0.01468, 0.01487, 0.01498", \
-            "0.0157, 0.01498, 0.01475, 0.01505, 0.0156, 0.01582", \
-            "0.0266, 0.02432, 0.02229, 0.02153, 0.02149, 0.02161", \
-            "0.04153, 0.03827, 0.03433, 0.03242, 0.03167, 0.03151" \
+            "0.01366, 0.01371, 0.01421, 0.0146, 0.0149", \
+            "0.01357, 0.01351, 0.01387, 0.01432, 0.0144", \
+            "0.0149, 0.01441, 0.01436, 0.0147, 0.01512", \
+            "0.02413, 0.02235, 0.02104, 0.02063, 0.02069", \
+            "0.03725, 0.03449, 0.03178, 0.03057, 0.0302" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02496, 0.02502, 0.02547, 0.02605, 0.02625, 0.02591", \
-            "0.02491, 0.02455, 0.02494, 0.02554, 0.02562, 0.02552", \
-            "0.02716, 0.02612, 0.02578, 0.02615, 0.02658, 0.02659", \
-            "0.03854, 0.03596, 0.03349, 0.03282, 0.03289, 0.033", \
-            "0.05343, 0.05002, 0.04547, 0.04358, 0.04305, 0.04299" \
+            "0.02001, 0.01987, 0.02038, 0.02082, 0.021", \
+            "0.01985, 0.01964, 0.02009, 0.02062, 0.02103", \
+            "0.02142, 0.02071, 0.02066, 0.02109, 0.02148", \
+            "0.03085, 0.02887, 0.02742, 0.02718, 0.02737", \
+            "0.04388, 0.04103, 0.03805, 0.03702, 0.03687" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01366, 0.01368, 0.01428, 0.01483, 0.01519, 0.01519", \
-            "0.01331, 0.01324, 0.01368, 0.01426, 0.01446, 0.01457", \
-            "0.01529, 0.01457, 0.01433, 0.01463, 0.01517, 0.01539", \
-            "0.02618, 0.0239, 0.02187, 0.0211, 0.02106, 0.02118", \
-            "0.04111, 0.03784, 0.0339, 0.03199, 0.03124, 0.03107" \
+            "0.01128, 0.01134, 0.01184, 0.01227, 0.01255", \
+            "0.01115, 0.0111, 0.01141, 0.01193, 0.01199", \
+            "0.01248, 0.01199, 0.01194, 0.01228, 0.01265", \
+            "0.02172, 0.01994, 0.01862, 0.01821, 0.01827", \
+            "0.03485, 0.03208, 0.02938, 0.02816, 0.02778" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02536, 0.02545, 0.0259, 0.02647, 0.02667, 0.02636", \
-            "0.02533, 0.02498, 0.02537, 0.02598, 0.02606, 0.02597", \
-            "0.02759, 0.02655, 0.02621, 0.02659, 0.02705, 0.02704", \
-            "0.03898, 0.0364, 0.03393, 0.03326, 0.03332, 0.03344", \
-            "0.05387, 0.05046, 0.04591, 0.04403, 0.0435, 0.04344" \
+            "0.02236, 0.02225, 0.02265, 0.02315, 0.02344", \
+            "0.02217, 0.02195, 0.02241, 0.02294, 0.02317", \
+            "0.0237, 0.02298, 0.02295, 0.0234, 0.0238", \
+            "0.03311, 0.03112, 0.02969, 0.02947, 0.02968", \
+            "0.04612, 0.04328, 0.04033, 0.0393, 0.03916" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01419, 0.01423, 0.0148, 0.01539, 0.01565, 0.0159", \
-            "0.01339, 0.01336, 0.01388, 0.01444, 0.0144, 0.0145", \
-            "0.01591, 0.01543, 0.01542, 0.01584, 0.0164, 0.01661", \
-            "0.03364, 0.03184, 0.03047, 0.03008, 0.03017, 0.03036", \
-            "0.05968, 0.05689, 0.05402, 0.05274, 0.05239, 0.05239" \
+            "0.01017, 0.01035, 0.01099, 0.01131, 0.01174", \
+            "0.01016, 0.01008, 0.0105, 0.01106, 0.01119", \
+            "0.01422, 0.01341, 0.01316, 0.01343, 0.01396", \
+            "0.03416, 0.03172, 0.0297, 0.02906, 0.02904", \
+            "0.06142, 0.05802, 0.05404, 0.05234, 0.05175" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.04082, 0.04089, 0.0413, 0.04185, 0.04207, 0.04141", \
-            "0.04045, 0.04013, 0.04059, 0.04127, 0.04117, 0.04116", \
-            "0.04343, 0.04262, 0.04254, 0.04308, 0.04345, 0.04345", \
-            "0.06167, 0.0596, 0.05798, 0.05774, 0.05802, 0.05821", \
-            "0.08772, 0.08478, 0.08152, 0.08041, 0.08027, 0.08039" \
+            "0.02488, 0.0248, 0.02546, 0.02578, 0.02578", \
+            "0.02486, 0.02473, 0.02521, 0.02587, 0.02591", \
+            "0.02935, 0.02827, 0.02809, 0.02846, 0.02904", \
+            "0.04948, 0.04692, 0.0447, 0.04425, 0.04436", \
+            "0.07661, 0.07332, 0.06898, 0.06745, 0.06709" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0339, 0.03455, 0.03501, 0.03557, 0.0359, 0.03536", \
-            "0.03405, 0.03406, 0.03462, 0.03523, 0.03527, 0.03554", \
-            "0.03555, 0.03551, 0.03601, 0.03665, 0.03698, 0.03712", \
-            "0.04446, 0.04428, 0.04458, 0.04516, 0.04543, 0.04562", \
-            "0.05764, 0.05728, 0.05738, 0.05786, 0.05837, 0.05855" \
+            "0.02608, 0.02604, 0.02638, 0.02682, 0.02767", \
+            "0.02634, 0.0263, 0.02685, 0.02719, 0.02666", \
+            "0.02813, 0.02808, 0.02855, 0.02907, 0.02929", \
+            "0.03704, 0.03684, 0.03709, 0.03759, 0.03805", \
+            "0.04953, 0.04903, 0.04904, 0.04945, 0.04991" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02211, 0.02244, 0.02287, 0.02356, 0.0239, 0.02423", \
-            "0.022, 0.02168, 0.02217, 0.02269, 0.02296, 0.02309", \
-            "0.02315, 0.0228, 0.02326, 0.0239, 0.02414, 0.02428", \
-            "0.03165, 0.03119, 0.03148, 0.0321, 0.03251, 0.03267", \
-            "0.04468, 0.04404, 0.04412, 0.04467, 0.04512, 0.0453" \
+            "0.0177, 0.01765, 0.01806, 0.0185, 0.01881", \
+            "0.01755, 0.0174, 0.01786, 0.01834, 0.01812", \
+            "0.01887, 0.01871, 0.0192, 0.01972, 0.02018", \
+            "0.02778, 0.02742, 0.02768, 0.0282, 0.0286", \
+            "0.04156, 0.04094, 0.04096, 0.04141, 0.04187" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02405, 0.02439, 0.0249, 0.02548, 0.02578, 0.02563", \
-            "0.02372, 0.02371, 0.02425, 0.02484, 0.02483, 0.02502", \
-            "0.02573, 0.02547, 0.02572, 0.02624, 0.02669, 0.02687", \
-            "0.03905, 0.03806, 0.03752, 0.03762, 0.0378, 0.03799", \
-            "0.05866, 0.05708, 0.0557, 0.0553, 0.05538, 0.05547" \
+            "0.01813, 0.01819, 0.01868, 0.01907, 0.01971", \
+            "0.01825, 0.01819, 0.01867, 0.01913, 0.01892", \
+            "0.02117, 0.02075, 0.02085, 0.02125, 0.02163", \
+            "0.0356, 0.03428, 0.0334, 0.03332, 0.03354", \
+            "0.05548, 0.05353, 0.05154, 0.0509, 0.05083" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.03146, 0.03167, 0.03209, 0.03271, 0.03298, 0.03282", \
-            "0.03123, 0.03091, 0.03138, 0.03198, 0.03206, 0.03212", \
-            "0.03329, 0.03271, 0.0329, 0.03349, 0.03379, 0.03387", \
-            "0.04666, 0.04539, 0.04473, 0.04492, 0.04526, 0.04544", \
-            "0.0662, 0.06441, 0.06282, 0.06254, 0.0627, 0.06285" \
+            "0.02129, 0.02123, 0.02176, 0.02214, 0.02229", \
+            "0.02121, 0.02106, 0.02154, 0.0221, 0.02201", \
+            "0.02411, 0.02349, 0.02364, 0.02409, 0.02461", \
+            "0.03863, 0.03717, 0.03619, 0.03622, 0.03648", \
+            "0.05908, 0.05713, 0.05497, 0.05443, 0.05448" \
           );
         }
       }
@@ -470,51 +469,51 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00378;
-      rise_capacitance : 0.003775;
-      rise_capacitance_range (0.002856, 0.004672);
-      fall_capacitance : 0.003784;
-      fall_capacitance_range (0.002834, 0.004673);
+      capacitance : 0.003219;
+      rise_capacitance : 0.003249;
+      rise_capacitance_range (0.002918, 0.003577);
+      fall_capacitance : 0.003188;
+      fall_capacitance_range (0.002854, 0.003522);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00189");
+          values ("-0.002244");
         }
         fall_power (scalar) {
-          values ("0.002113");
+          values ("0.002272");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003777;
-      rise_capacitance_range (0.002855, 0.004676);
-      fall_capacitance : 0.003786;
-      fall_capacitance_range (0.002834, 0.004676);
+      capacitance : 0.003191;
+      rise_capacitance : 0.003222;
+      rise_capacitance_range (0.002834, 0.003605);
+      fall_capacitance : 0.00316;
+      fall_capacitance_range (0.00277, 0.00355);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002682");
+          values ("-0.00269");
         }
         fall_power (scalar) {
-          values ("0.002899");
+          values ("0.002709");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01118;
-      rise_capacitance : 0.0112;
-      rise_capacitance_range (0.01061, 0.0121);
-      fall_capacitance : 0.01115;
-      fall_capacitance_range (0.01054, 0.01204);
+      capacitance : 0.006622;
+      rise_capacitance : 0.006589;
+      rise_capacitance_range (0.005213, 0.007957);
+      fall_capacitance : 0.006655;
+      fall_capacitance_range (0.005388, 0.007957);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002522");
+          values ("-0.001221");
         }
         fall_power (scalar) {
-          values ("0.01676");
+          values ("0.01049");
         }
       }
     }

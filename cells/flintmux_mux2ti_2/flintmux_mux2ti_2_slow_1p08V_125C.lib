@@ -37,32 +37,31 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_mux2ti_2_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x6) {
+  lu_table_template (flintmux_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
-  power_lut_template (flintmux_power_5x6) {
+  power_lut_template (flintmux_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_2) {
-    area : 21.7728;
-    cell_footprint : "mux2ti";
-    cell_leakage_power : 1308;
+    area : 16.3296;
+    cell_leakage_power : 1322;
     leakage_power () {
-      value : 1208;
+      value : 1175;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 1475;
+      value : 1454;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 1270;
+      value : 1241;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -70,72 +69,72 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1263;
+      value : 1254;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 1537;
+      value : 1520;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 956.6;
+      value : 1064;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1223;
+      value : 1339;
       when : "A0&A1&S";
     }
     pin (X) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.002;
-      max_capacitance : 0.6;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2032, 0.2345, 0.3139, 0.4915, 0.8817, 1.529", \
-            "0.233, 0.2644, 0.3438, 0.5216, 0.9114, 1.559", \
-            "0.3269, 0.3581, 0.4373, 0.6154, 1.006, 1.653", \
-            "0.5887, 0.632, 0.7236, 0.904, 1.294, 1.941", \
-            "0.7893, 0.8443, 0.957, 1.144, 1.532, 2.18" \
+            "0.1826, 0.2126, 0.2893, 0.4654, 0.8551", \
+            "0.2136, 0.2437, 0.3206, 0.497, 0.8865", \
+            "0.3016, 0.3317, 0.4085, 0.5851, 0.9747", \
+            "0.544, 0.5835, 0.6705, 0.8494, 1.239", \
+            "0.7433, 0.7931, 0.8958, 1.08, 1.469" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05996, 0.08244, 0.1647, 0.4019, 0.9558, 1.882", \
-            "0.06011, 0.08268, 0.165, 0.4023, 0.9557, 1.882", \
-            "0.06161, 0.08381, 0.1656, 0.4024, 0.9557, 1.882", \
-            "0.1119, 0.132, 0.1952, 0.4132, 0.9579, 1.882", \
-            "0.1599, 0.1841, 0.2424, 0.4342, 0.9649, 1.886" \
+            "0.04851, 0.07141, 0.156, 0.3971, 0.9518", \
+            "0.04863, 0.07159, 0.1563, 0.3972, 0.9518", \
+            "0.04973, 0.07237, 0.1567, 0.3973, 0.9517", \
+            "0.07932, 0.1004, 0.1748, 0.4033, 0.9533", \
+            "0.1125, 0.1361, 0.2037, 0.4163, 0.9579" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2657, 0.3008, 0.3835, 0.5487, 0.8852, 1.437", \
-            "0.2917, 0.3268, 0.4095, 0.5744, 0.9106, 1.462", \
-            "0.3797, 0.4147, 0.4973, 0.6631, 0.9993, 1.551", \
-            "0.6529, 0.6962, 0.7892, 0.9598, 1.298, 1.849", \
-            "0.8588, 0.9118, 1.022, 1.204, 1.545, 2.098" \
+            "0.2123, 0.2492, 0.3253, 0.4824, 0.8157", \
+            "0.2466, 0.2789, 0.3558, 0.5133, 0.8465", \
+            "0.3268, 0.359, 0.4358, 0.5938, 0.9272", \
+            "0.5448, 0.5847, 0.6718, 0.8352, 1.17", \
+            "0.7142, 0.7624, 0.8635, 1.035, 1.37" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.07322, 0.09699, 0.1662, 0.3489, 0.7804, 1.516", \
-            "0.07355, 0.09648, 0.1667, 0.3492, 0.7804, 1.517", \
-            "0.07401, 0.09706, 0.167, 0.3495, 0.7804, 1.517", \
-            "0.1194, 0.1392, 0.197, 0.3661, 0.7857, 1.517", \
-            "0.168, 0.1899, 0.2443, 0.3941, 0.7999, 1.525" \
+            "0.05618, 0.07745, 0.1467, 0.3336, 0.7716", \
+            "0.05623, 0.07757, 0.147, 0.3339, 0.7715", \
+            "0.05679, 0.07808, 0.1473, 0.3338, 0.7715", \
+            "0.08481, 0.1051, 0.1682, 0.3451, 0.7751", \
+            "0.1172, 0.1388, 0.1985, 0.3634, 0.7831" \
           );
         }
       }
@@ -143,48 +142,48 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2028, 0.234, 0.3133, 0.4909, 0.8811, 1.529", \
-            "0.2324, 0.2637, 0.343, 0.5207, 0.9106, 1.558", \
-            "0.3266, 0.3577, 0.4368, 0.6148, 1.005, 1.653", \
-            "0.5885, 0.6318, 0.7234, 0.9038, 1.293, 1.94", \
-            "0.7891, 0.8441, 0.9568, 1.144, 1.532, 2.179" \
+            "0.1791, 0.2088, 0.2852, 0.4614, 0.8511", \
+            "0.2111, 0.2409, 0.3174, 0.4938, 0.8832", \
+            "0.3006, 0.3304, 0.4069, 0.5834, 0.973", \
+            "0.5441, 0.5836, 0.6704, 0.8494, 1.239", \
+            "0.7436, 0.7934, 0.8961, 1.08, 1.469" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05985, 0.08234, 0.1646, 0.4019, 0.9557, 1.882", \
-            "0.06002, 0.08237, 0.1649, 0.4023, 0.9557, 1.882", \
-            "0.06156, 0.08373, 0.1655, 0.4024, 0.9557, 1.882", \
-            "0.1119, 0.132, 0.1952, 0.4132, 0.9579, 1.882", \
-            "0.1599, 0.1841, 0.2424, 0.4342, 0.9649, 1.886" \
+            "0.04782, 0.07074, 0.1556, 0.3969, 0.9518", \
+            "0.04798, 0.07085, 0.156, 0.3972, 0.9518", \
+            "0.0492, 0.07174, 0.1563, 0.3972, 0.9517", \
+            "0.0792, 0.1003, 0.1746, 0.4034, 0.9535", \
+            "0.1126, 0.1361, 0.2036, 0.4163, 0.9582" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2656, 0.3007, 0.3835, 0.5484, 0.8848, 1.436", \
-            "0.2919, 0.327, 0.4098, 0.5744, 0.9106, 1.462", \
-            "0.3798, 0.4149, 0.4975, 0.6631, 0.9994, 1.551", \
-            "0.6531, 0.6964, 0.7894, 0.9599, 1.298, 1.849", \
-            "0.859, 0.912, 1.023, 1.204, 1.545, 2.098" \
+            "0.2182, 0.2547, 0.331, 0.4882, 0.8215", \
+            "0.2509, 0.2833, 0.3604, 0.518, 0.8513", \
+            "0.3299, 0.3622, 0.4391, 0.5972, 0.9306", \
+            "0.5465, 0.5864, 0.6736, 0.8373, 1.172", \
+            "0.7156, 0.7638, 0.8648, 1.037, 1.372" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.0733, 0.09704, 0.1662, 0.3489, 0.7804, 1.517", \
-            "0.07362, 0.09654, 0.1667, 0.3492, 0.7804, 1.517", \
-            "0.07407, 0.09712, 0.167, 0.3495, 0.7804, 1.517", \
-            "0.1194, 0.1392, 0.197, 0.3661, 0.7856, 1.517", \
-            "0.168, 0.1899, 0.2443, 0.3941, 0.7999, 1.525" \
+            "0.05638, 0.07768, 0.1469, 0.3337, 0.7715", \
+            "0.05643, 0.07776, 0.1473, 0.3338, 0.7715", \
+            "0.057, 0.07824, 0.1475, 0.334, 0.7716", \
+            "0.08478, 0.1051, 0.1684, 0.3455, 0.7754", \
+            "0.1172, 0.1388, 0.1986, 0.3636, 0.7836" \
           );
         }
       }
@@ -194,48 +193,48 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2048, 0.236, 0.3153, 0.4928, 0.8831, 1.531", \
-            "0.2365, 0.2678, 0.3472, 0.5251, 0.9149, 1.562", \
-            "0.326, 0.3573, 0.4365, 0.6147, 1.005, 1.652", \
-            "0.5823, 0.6226, 0.7122, 0.8935, 1.283, 1.931", \
-            "0.7932, 0.8437, 0.9499, 1.138, 1.527, 2.174" \
+            "0.1474, 0.1773, 0.2539, 0.43, 0.8193", \
+            "0.177, 0.2069, 0.2834, 0.4597, 0.8491", \
+            "0.2687, 0.2994, 0.3759, 0.5524, 0.942", \
+            "0.4788, 0.5254, 0.6188, 0.7974, 1.186", \
+            "0.6386, 0.6972, 0.8144, 1.001, 1.388" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05465, 0.07782, 0.1622, 0.4017, 0.9557, 1.882", \
-            "0.05474, 0.07805, 0.1626, 0.4018, 0.9556, 1.882", \
-            "0.0554, 0.07841, 0.1625, 0.402, 0.9556, 1.882", \
-            "0.08586, 0.1074, 0.1821, 0.4093, 0.9574, 1.882", \
-            "0.1217, 0.1454, 0.2137, 0.4238, 0.9631, 1.885" \
+            "0.04747, 0.07032, 0.1555, 0.3969, 0.9516", \
+            "0.04751, 0.0705, 0.1558, 0.3972, 0.9518", \
+            "0.05396, 0.07429, 0.1568, 0.397, 0.9516", \
+            "0.103, 0.1234, 0.1871, 0.4072, 0.9545", \
+            "0.1464, 0.1722, 0.2327, 0.426, 0.9606" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2661, 0.302, 0.3843, 0.5465, 0.8819, 1.433", \
-            "0.2954, 0.3306, 0.4137, 0.5766, 0.9117, 1.463", \
-            "0.375, 0.4101, 0.4931, 0.6564, 0.9917, 1.543", \
-            "0.6143, 0.656, 0.7486, 0.9181, 1.255, 1.806", \
-            "0.8091, 0.8588, 0.9654, 1.144, 1.484, 2.036" \
+            "0.1743, 0.2074, 0.2834, 0.4399, 0.7726", \
+            "0.2037, 0.2356, 0.3114, 0.4675, 0.7999", \
+            "0.2928, 0.3247, 0.4007, 0.5576, 0.8901", \
+            "0.4962, 0.5409, 0.6321, 0.7951, 1.129", \
+            "0.641, 0.6961, 0.8071, 0.98, 1.313" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06817, 0.09039, 0.1604, 0.3452, 0.7798, 1.516", \
-            "0.06825, 0.0905, 0.1608, 0.3455, 0.7798, 1.516", \
-            "0.06836, 0.09061, 0.1608, 0.3457, 0.7799, 1.516", \
-            "0.09545, 0.1169, 0.182, 0.3581, 0.7841, 1.517", \
-            "0.1298, 0.1523, 0.2143, 0.379, 0.7949, 1.523" \
+            "0.05473, 0.07605, 0.1457, 0.3331, 0.7713", \
+            "0.05471, 0.07597, 0.1458, 0.3331, 0.771", \
+            "0.05842, 0.07824, 0.1466, 0.3331, 0.7706", \
+            "0.1065, 0.1252, 0.1797, 0.3498, 0.7767", \
+            "0.1491, 0.1717, 0.2236, 0.3728, 0.7864" \
           );
         }
       }
@@ -245,48 +244,48 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2881, 0.3217, 0.4005, 0.5785, 0.9693, 1.617", \
-            "0.3225, 0.354, 0.4338, 0.613, 1.003, 1.651", \
-            "0.4175, 0.449, 0.5288, 0.7077, 1.098, 1.746", \
-            "0.6157, 0.6474, 0.7271, 0.9056, 1.296, 1.944", \
-            "0.7622, 0.7944, 0.8745, 1.053, 1.443, 2.091" \
+            "0.1956, 0.2455, 0.3219, 0.4981, 0.8887", \
+            "0.2519, 0.282, 0.3586, 0.5342, 0.9237", \
+            "0.3353, 0.3654, 0.4423, 0.6194, 1.009", \
+            "0.4935, 0.5238, 0.6006, 0.7774, 1.166", \
+            "0.6076, 0.639, 0.7167, 0.8936, 1.283" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05492, 0.07812, 0.1623, 0.4017, 0.9556, 1.882", \
-            "0.05513, 0.07835, 0.1627, 0.402, 0.9556, 1.882", \
-            "0.05512, 0.07838, 0.1628, 0.4021, 0.9556, 1.882", \
-            "0.05615, 0.07924, 0.1632, 0.4014, 0.9554, 1.882", \
-            "0.05848, 0.08116, 0.1642, 0.4021, 0.955, 1.881" \
+            "0.04856, 0.07144, 0.1561, 0.3971, 0.9516", \
+            "0.04856, 0.07157, 0.1564, 0.3971, 0.9518", \
+            "0.04872, 0.07159, 0.1563, 0.3974, 0.9517", \
+            "0.05001, 0.0726, 0.1565, 0.3964, 0.9513", \
+            "0.05411, 0.07588, 0.1583, 0.3975, 0.9508" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3346, 0.3696, 0.4523, 0.6147, 0.951, 1.502", \
-            "0.3689, 0.4041, 0.4873, 0.6508, 0.9855, 1.537", \
-            "0.4606, 0.4957, 0.5788, 0.7421, 1.077, 1.628", \
-            "0.6577, 0.6929, 0.7756, 0.9383, 1.273, 1.824", \
-            "0.8129, 0.8482, 0.9312, 1.094, 1.429, 1.979" \
+            "0.2515, 0.2837, 0.3602, 0.5173, 0.8514", \
+            "0.2868, 0.3191, 0.3956, 0.5514, 0.8842", \
+            "0.3653, 0.3976, 0.4744, 0.6324, 0.9652", \
+            "0.5339, 0.5661, 0.6426, 0.7998, 1.131", \
+            "0.6722, 0.7049, 0.7821, 0.9399, 1.272" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06824, 0.09047, 0.1605, 0.3452, 0.7797, 1.516", \
-            "0.06838, 0.09065, 0.1608, 0.3457, 0.7798, 1.516", \
-            "0.0684, 0.09068, 0.161, 0.3459, 0.78, 1.516", \
-            "0.06851, 0.09071, 0.1607, 0.3447, 0.7794, 1.516", \
-            "0.06956, 0.09169, 0.1616, 0.3454, 0.7788, 1.515" \
+            "0.05639, 0.07772, 0.1469, 0.3337, 0.7716", \
+            "0.05647, 0.07784, 0.147, 0.3339, 0.7716", \
+            "0.05643, 0.0777, 0.1471, 0.334, 0.7716", \
+            "0.05661, 0.0779, 0.147, 0.3326, 0.7706", \
+            "0.05921, 0.08013, 0.1486, 0.3342, 0.7703" \
           );
         }
       }
@@ -294,175 +293,175 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.2881, 0.3217, 0.4005, 0.5785, 0.9693, 1.617", \
-            "0.3225, 0.354, 0.4338, 0.613, 1.003, 1.651", \
-            "0.4175, 0.449, 0.5288, 0.7077, 1.098, 1.746", \
-            "0.6157, 0.6474, 0.7271, 0.9056, 1.296, 1.944", \
-            "0.7932, 0.8437, 0.9499, 1.138, 1.527, 2.174" \
+            "0.1956, 0.2455, 0.3219, 0.4981, 0.8887", \
+            "0.2519, 0.282, 0.3586, 0.5342, 0.9237", \
+            "0.3353, 0.3654, 0.4423, 0.6194, 1.009", \
+            "0.4935, 0.5254, 0.6188, 0.7974, 1.186", \
+            "0.6386, 0.6972, 0.8144, 1.001, 1.388" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.05492, 0.07812, 0.1623, 0.4017, 0.9557, 1.882", \
-            "0.05513, 0.07835, 0.1627, 0.402, 0.9556, 1.882", \
-            "0.0554, 0.07841, 0.1628, 0.4021, 0.9556, 1.882", \
-            "0.08586, 0.1074, 0.1821, 0.4093, 0.9574, 1.882", \
-            "0.1217, 0.1454, 0.2137, 0.4238, 0.9631, 1.885" \
+            "0.04856, 0.07144, 0.1561, 0.3971, 0.9516", \
+            "0.04856, 0.07157, 0.1564, 0.3972, 0.9518", \
+            "0.05396, 0.07429, 0.1568, 0.3974, 0.9517", \
+            "0.103, 0.1234, 0.1871, 0.4072, 0.9545", \
+            "0.1464, 0.1722, 0.2327, 0.426, 0.9606" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.3346, 0.3696, 0.4523, 0.6147, 0.951, 1.502", \
-            "0.3689, 0.4041, 0.4873, 0.6508, 0.9855, 1.537", \
-            "0.4606, 0.4957, 0.5788, 0.7421, 1.077, 1.628", \
-            "0.6577, 0.6929, 0.7756, 0.9383, 1.273, 1.824", \
-            "0.8129, 0.8588, 0.9654, 1.144, 1.484, 2.036" \
+            "0.2515, 0.2837, 0.3602, 0.5173, 0.8514", \
+            "0.2868, 0.3191, 0.3956, 0.5514, 0.8842", \
+            "0.3653, 0.3976, 0.4744, 0.6324, 0.9652", \
+            "0.5339, 0.5661, 0.6426, 0.7998, 1.131", \
+            "0.6722, 0.7049, 0.8071, 0.98, 1.313" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.06824, 0.09047, 0.1605, 0.3452, 0.7798, 1.516", \
-            "0.06838, 0.09065, 0.1608, 0.3457, 0.7798, 1.516", \
-            "0.0684, 0.09068, 0.161, 0.3459, 0.78, 1.516", \
-            "0.09545, 0.1169, 0.182, 0.3581, 0.7841, 1.517", \
-            "0.1298, 0.1523, 0.2143, 0.379, 0.7949, 1.523" \
+            "0.05639, 0.07772, 0.1469, 0.3337, 0.7716", \
+            "0.05647, 0.07784, 0.147, 0.3339, 0.7716", \
+            "0.05842, 0.07824, 0.1471, 0.334, 0.7716", \
+            "0.1065, 0.1252, 0.1797, 0.3498, 0.7767", \
+            "0.1491, 0.1717, 0.2236, 0.3728, 0.7864" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008922, 0.009161, 0.009626, 0.01002, 0.01022, 0.01028", \
-            "0.008741, 0.008945, 0.009423, 0.009769, 0.009929, 0.009986", \
-            "0.008547, 0.008673, 0.009029, 0.009393, 0.00964, 0.009747", \
-            "0.009486, 0.00929, 0.009331, 0.009592, 0.009879, 0.01006", \
-            "0.0114, 0.01085, 0.01058, 0.01066, 0.01089, 0.01108" \
+            "0.00746, 0.00868, 0.009053, 0.009359, 0.009498", \
+            "0.008402, 0.008572, 0.008978, 0.009201, 0.009327", \
+            "0.008324, 0.008444, 0.008757, 0.009051, 0.009229", \
+            "0.008877, 0.008775, 0.008869, 0.009115, 0.009349", \
+            "0.01026, 0.009896, 0.009772, 0.009894, 0.0101" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01511, 0.01587, 0.0163, 0.01672, 0.01676, 0.01676", \
-            "0.01534, 0.01555, 0.01606, 0.01644, 0.01659, 0.01658", \
-            "0.01525, 0.01535, 0.01574, 0.01615, 0.01637, 0.01639", \
-            "0.0164, 0.01609, 0.01608, 0.01637, 0.01667, 0.01679", \
-            "0.0184, 0.01771, 0.01731, 0.01739, 0.01764, 0.01782" \
+            "0.008243, 0.01238, 0.01275, 0.01284, 0.01443", \
+            "0.01204, 0.01223, 0.01269, 0.01296, 0.01307", \
+            "0.01203, 0.01214, 0.01252, 0.01287, 0.01305", \
+            "0.01268, 0.01251, 0.01262, 0.01294, 0.0132", \
+            "0.01414, 0.01368, 0.01352, 0.01369, 0.01393" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.008675, 0.008895, 0.009368, 0.00976, 0.009949, 0.01", \
-            "0.008486, 0.008688, 0.009162, 0.009506, 0.009659, 0.009711", \
-            "0.008289, 0.008413, 0.008765, 0.009123, 0.009363, 0.009465", \
-            "0.009224, 0.009026, 0.009065, 0.00932, 0.0096, 0.009776", \
-            "0.01113, 0.01058, 0.01031, 0.01039, 0.01061, 0.01079" \
+            "0.006407, 0.007298, 0.007687, 0.007982, 0.008103", \
+            "0.006992, 0.007172, 0.007587, 0.007814, 0.007934", \
+            "0.00689, 0.007013, 0.00733, 0.007635, 0.007812", \
+            "0.007432, 0.007329, 0.007425, 0.007672, 0.007905", \
+            "0.008817, 0.008449, 0.008322, 0.008449, 0.008651" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01535, 0.01615, 0.0166, 0.017, 0.01704, 0.01705", \
-            "0.0156, 0.01582, 0.01633, 0.01672, 0.01688, 0.01686", \
-            "0.01552, 0.01562, 0.01601, 0.01644, 0.01666, 0.01668", \
-            "0.01668, 0.01637, 0.01636, 0.01666, 0.01696, 0.01709", \
-            "0.01869, 0.018, 0.0176, 0.01768, 0.01794, 0.01811" \
+            "0.009054, 0.01388, 0.01416, 0.01449, 0.01501", \
+            "0.01342, 0.0136, 0.01407, 0.01437, 0.01448", \
+            "0.01339, 0.01349, 0.01388, 0.01425, 0.01445", \
+            "0.01402, 0.01386, 0.01398, 0.01431, 0.01458", \
+            "0.01548, 0.01503, 0.01487, 0.01505, 0.01531" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.00948, 0.009708, 0.01017, 0.01059, 0.01075, 0.01081", \
-            "0.008816, 0.009014, 0.009489, 0.00972, 0.009881, 0.009943", \
-            "0.008459, 0.008607, 0.00899, 0.009423, 0.00965, 0.009744", \
-            "0.009666, 0.009584, 0.009719, 0.01003, 0.01033, 0.0105", \
-            "0.01249, 0.01214, 0.01203, 0.0122, 0.01246, 0.01265" \
+            "0.006496, 0.007095, 0.007536, 0.007824, 0.007865", \
+            "0.006338, 0.006571, 0.006999, 0.00723, 0.00733", \
+            "0.006308, 0.006411, 0.006731, 0.007057, 0.007246", \
+            "0.008397, 0.008152, 0.008178, 0.008408, 0.008639", \
+            "0.01195, 0.01131, 0.01105, 0.01113, 0.01132" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02561, 0.02634, 0.02666, 0.02702, 0.0271, 0.02708", \
-            "0.02535, 0.02554, 0.02603, 0.02627, 0.0265, 0.02645", \
-            "0.02515, 0.02527, 0.02571, 0.02619, 0.0264, 0.02645", \
-            "0.02647, 0.0263, 0.02643, 0.02682, 0.02715, 0.02727", \
-            "0.02932, 0.02885, 0.02869, 0.0289, 0.02921, 0.02941" \
+            "0.0138, 0.0159, 0.01637, 0.01649, 0.01535", \
+            "0.01523, 0.01544, 0.01587, 0.016, 0.0161", \
+            "0.0153, 0.01538, 0.01572, 0.01609, 0.01624", \
+            "0.01744, 0.01712, 0.01712, 0.01739, 0.01762", \
+            "0.02092, 0.02023, 0.0199, 0.02, 0.02021" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.02119, 0.02243, 0.02276, 0.02312, 0.02317, 0.02328", \
-            "0.02162, 0.02185, 0.02233, 0.02264, 0.0229, 0.023", \
-            "0.02149, 0.0217, 0.02217, 0.02257, 0.02277, 0.02291", \
-            "0.02217, 0.02233, 0.02274, 0.02317, 0.02341, 0.02351", \
-            "0.02357, 0.02369, 0.02405, 0.02445, 0.02471, 0.02483" \
+            "0.01085, 0.01659, 0.0168, 0.01702, 0.01698", \
+            "0.01617, 0.01637, 0.01668, 0.01664, 0.01676", \
+            "0.01631, 0.01649, 0.01685, 0.01714, 0.01727", \
+            "0.01713, 0.01727, 0.01761, 0.01792, 0.01809", \
+            "0.01854, 0.01865, 0.01893, 0.01926, 0.01942" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01333, 0.01465, 0.01509, 0.01551, 0.01588, 0.01595", \
-            "0.01384, 0.01403, 0.01456, 0.01487, 0.01508, 0.01516", \
-            "0.01357, 0.01371, 0.01422, 0.01458, 0.01479, 0.01488", \
-            "0.01423, 0.01433, 0.01477, 0.0152, 0.01543, 0.01553", \
-            "0.01567, 0.01574, 0.01613, 0.01656, 0.01681, 0.01691" \
+            "0.005085, 0.01136, 0.01171, 0.01205, 0.01225", \
+            "0.01084, 0.01103, 0.01143, 0.01171, 0.01187", \
+            "0.01072, 0.01088, 0.01131, 0.01166, 0.01181", \
+            "0.01141, 0.01154, 0.01193, 0.01228, 0.01245", \
+            "0.0129, 0.01298, 0.01331, 0.01367, 0.01388" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01534, 0.01607, 0.01646, 0.01685, 0.01696, 0.01705", \
-            "0.01522, 0.01543, 0.01591, 0.01618, 0.01639, 0.01647", \
-            "0.01498, 0.01516, 0.01558, 0.016, 0.01621, 0.01633", \
-            "0.01592, 0.01596, 0.01623, 0.0166, 0.01687, 0.017", \
-            "0.01803, 0.01791, 0.01804, 0.01832, 0.01858, 0.01874" \
+            "0.008671, 0.01184, 0.01217, 0.01242, 0.01242", \
+            "0.01125, 0.01147, 0.01184, 0.01193, 0.01204", \
+            "0.01131, 0.01145, 0.01179, 0.0121, 0.01226", \
+            "0.01276, 0.01271, 0.0129, 0.01316, 0.01336", \
+            "0.01524, 0.01498, 0.01499, 0.01519, 0.01537" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
+          index_2 ("0.002, 0.01, 0.04, 0.12, 0.3");
           values ( \
-            "0.01947, 0.0205, 0.02088, 0.02127, 0.02149, 0.02152", \
-            "0.0196, 0.01978, 0.0203, 0.02057, 0.02079, 0.02081", \
-            "0.01936, 0.01949, 0.01996, 0.02039, 0.0206, 0.02067", \
-            "0.02035, 0.02031, 0.0206, 0.02101, 0.02129, 0.0214", \
-            "0.02249, 0.0223, 0.02241, 0.02273, 0.02301, 0.02316" \
+            "0.009444, 0.01363, 0.01404, 0.01427, 0.0138", \
+            "0.01303, 0.01324, 0.01365, 0.01385, 0.01398", \
+            "0.01301, 0.01313, 0.01352, 0.01387, 0.01402", \
+            "0.01443, 0.01433, 0.01453, 0.01483, 0.01503", \
+            "0.01691, 0.0166, 0.01661, 0.01684, 0.01705" \
           );
         }
       }
@@ -470,51 +469,51 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003532;
-      rise_capacitance : 0.003529;
-      rise_capacitance_range (0.002694, 0.004341);
-      fall_capacitance : 0.003534;
-      fall_capacitance_range (0.002672, 0.004341);
+      capacitance : 0.002897;
+      rise_capacitance : 0.002931;
+      rise_capacitance_range (0.002621, 0.003234);
+      fall_capacitance : 0.002864;
+      fall_capacitance_range (0.002557, 0.00317);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001185");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.001319");
+          values ("0.00134");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003533;
-      rise_capacitance : 0.003531;
-      rise_capacitance_range (0.002693, 0.004344);
-      fall_capacitance : 0.003535;
-      fall_capacitance_range (0.002671, 0.004344);
+      capacitance : 0.00287;
+      rise_capacitance : 0.002903;
+      rise_capacitance_range (0.002538, 0.003262);
+      fall_capacitance : 0.002836;
+      fall_capacitance_range (0.002474, 0.003198);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001707");
+          values ("-0.001608");
         }
         fall_power (scalar) {
-          values ("0.001834");
+          values ("0.001629");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01053;
-      rise_capacitance : 0.01056;
-      rise_capacitance_range (0.009973, 0.01141);
-      fall_capacitance : 0.0105;
-      fall_capacitance_range (0.009904, 0.01134);
+      capacitance : 0.006139;
+      rise_capacitance : 0.006109;
+      rise_capacitance_range (0.004897, 0.007313);
+      fall_capacitance : 0.006169;
+      fall_capacitance_range (0.005059, 0.007313);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001298");
+          values ("-0.0006687");
         }
         fall_power (scalar) {
-          values ("0.01075");
+          values ("0.006497");
         }
       }
     }

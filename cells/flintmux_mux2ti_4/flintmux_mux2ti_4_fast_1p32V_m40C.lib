@@ -37,32 +37,31 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : flintmux_mux2ti_4_fast_1p32V_m40C;
-  lu_table_template (flintmux_delay_5x6) {
+  lu_table_template (flintmux_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
-  power_lut_template (flintmux_power_5x6) {
+  power_lut_template (flintmux_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 27.216;
-    cell_footprint : "mux2ti";
-    cell_leakage_power : 671.8;
+    area : 19.9584;
+    cell_leakage_power : 629.4;
     leakage_power () {
-      value : 947.1;
+      value : 844.1;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 812.7;
+      value : 810.5;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 895.7;
+      value : 794;
       when : "!A0&A1&!S";
     }
     leakage_power () {
@@ -70,72 +69,72 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 565.4;
+      value : 557;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 761.2;
+      value : 760.4;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 548.8;
+      value : 483.8;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 414.3;
+      value : 355.9;
       when : "A0&A1&S";
     }
     pin (X) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.004;
-      max_capacitance : 1.2;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1141, 0.1299, 0.1683, 0.2448, 0.4035, 0.6663", \
-            "0.142, 0.1578, 0.1962, 0.2728, 0.4319, 0.6943", \
-            "0.2207, 0.2374, 0.2771, 0.3539, 0.513, 0.7753", \
-            "0.3815, 0.4027, 0.4548, 0.5393, 0.698, 0.9596", \
-            "0.5036, 0.5273, 0.5893, 0.6878, 0.8497, 1.11" \
+            "0.1089, 0.1245, 0.1622, 0.2378, 0.3967", \
+            "0.1333, 0.149, 0.1867, 0.2626, 0.4216", \
+            "0.1979, 0.2145, 0.2536, 0.3299, 0.4889", \
+            "0.3439, 0.364, 0.4125, 0.4952, 0.6546", \
+            "0.4646, 0.4868, 0.5438, 0.6364, 0.7988" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03461, 0.0456, 0.0807, 0.1759, 0.4019, 0.7853", \
-            "0.03469, 0.04573, 0.08098, 0.1762, 0.402, 0.7854", \
-            "0.04387, 0.0537, 0.0859, 0.1778, 0.4025, 0.7854", \
-            "0.08097, 0.09076, 0.1227, 0.1997, 0.4102, 0.788", \
-            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254, 0.7939" \
+            "0.03126, 0.04223, 0.07735, 0.1734, 0.4006", \
+            "0.03127, 0.04235, 0.07762, 0.1737, 0.4008", \
+            "0.03719, 0.04767, 0.08123, 0.1751, 0.4009", \
+            "0.06433, 0.07453, 0.1065, 0.1901, 0.4066", \
+            "0.09182, 0.1016, 0.1356, 0.2125, 0.4177" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1495, 0.1665, 0.2066, 0.279, 0.4174, 0.6386", \
-            "0.1747, 0.1913, 0.2313, 0.3039, 0.4424, 0.6634", \
-            "0.2531, 0.27, 0.3103, 0.383, 0.5215, 0.7426", \
-            "0.4231, 0.4435, 0.4938, 0.575, 0.7165, 0.9377", \
-            "0.5529, 0.5754, 0.6339, 0.7269, 0.8748, 1.096" \
+            "0.1319, 0.1483, 0.1863, 0.2562, 0.3916", \
+            "0.1543, 0.1703, 0.2084, 0.2787, 0.415", \
+            "0.2135, 0.23, 0.2691, 0.3399, 0.4763", \
+            "0.3444, 0.3637, 0.4106, 0.4889, 0.6282", \
+            "0.4454, 0.4666, 0.5203, 0.6077, 0.7523" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04292, 0.05349, 0.08467, 0.1599, 0.334, 0.6348", \
-            "0.04306, 0.05344, 0.08492, 0.1604, 0.3346, 0.6348", \
-            "0.04916, 0.0585, 0.08787, 0.1617, 0.3348, 0.6348", \
-            "0.08751, 0.09619, 0.1243, 0.1875, 0.348, 0.641", \
-            "0.1214, 0.1301, 0.1602, 0.2204, 0.367, 0.6495" \
+            "0.03721, 0.04708, 0.07717, 0.1525, 0.3289", \
+            "0.03728, 0.04708, 0.07729, 0.1528, 0.3294", \
+            "0.04234, 0.05174, 0.08068, 0.1542, 0.3298", \
+            "0.06838, 0.07717, 0.1052, 0.1728, 0.3395", \
+            "0.09481, 0.1032, 0.1319, 0.1958, 0.3544" \
           );
         }
       }
@@ -143,48 +142,48 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.114, 0.1297, 0.1681, 0.2445, 0.4033, 0.6661", \
-            "0.1418, 0.1576, 0.196, 0.2726, 0.4316, 0.694", \
-            "0.2206, 0.2373, 0.277, 0.3538, 0.5129, 0.7752", \
-            "0.3814, 0.4026, 0.4547, 0.5393, 0.6979, 0.9595", \
-            "0.5036, 0.5272, 0.5893, 0.6878, 0.8496, 1.11" \
+            "0.1075, 0.1231, 0.1606, 0.2361, 0.3949", \
+            "0.1326, 0.1482, 0.1858, 0.2616, 0.4206", \
+            "0.1978, 0.2142, 0.2532, 0.3295, 0.4886", \
+            "0.3439, 0.364, 0.4125, 0.4951, 0.6546", \
+            "0.4647, 0.4869, 0.5438, 0.6364, 0.7988" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03458, 0.04556, 0.08067, 0.1759, 0.4019, 0.7853", \
-            "0.0346, 0.04571, 0.08095, 0.1762, 0.402, 0.7854", \
-            "0.04388, 0.0537, 0.08588, 0.1778, 0.4024, 0.7854", \
-            "0.08099, 0.09077, 0.1227, 0.1997, 0.4102, 0.788", \
-            "0.1147, 0.1246, 0.1605, 0.2327, 0.4254, 0.7939" \
+            "0.03108, 0.04201, 0.07714, 0.1734, 0.4006", \
+            "0.03111, 0.04212, 0.07739, 0.1736, 0.4008", \
+            "0.03709, 0.04759, 0.08112, 0.175, 0.4009", \
+            "0.06436, 0.07454, 0.1065, 0.19, 0.4067", \
+            "0.09192, 0.1017, 0.1356, 0.2125, 0.4177" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1495, 0.1665, 0.2066, 0.2791, 0.4173, 0.6385", \
-            "0.1748, 0.1914, 0.2314, 0.304, 0.4424, 0.6634", \
-            "0.2532, 0.27, 0.3104, 0.3831, 0.5215, 0.7426", \
-            "0.4232, 0.4436, 0.4939, 0.5751, 0.7165, 0.9378", \
-            "0.5529, 0.5754, 0.6339, 0.727, 0.8749, 1.096" \
+            "0.1341, 0.1506, 0.1886, 0.2585, 0.3946", \
+            "0.1558, 0.1719, 0.2101, 0.2804, 0.4167", \
+            "0.2144, 0.231, 0.2702, 0.341, 0.4775", \
+            "0.3449, 0.3643, 0.4112, 0.4895, 0.6288", \
+            "0.4458, 0.467, 0.5207, 0.6082, 0.7527" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04293, 0.05351, 0.08469, 0.1599, 0.334, 0.6348", \
-            "0.04307, 0.05345, 0.08493, 0.1604, 0.3346, 0.6348", \
-            "0.04918, 0.05848, 0.08784, 0.1617, 0.3348, 0.6348", \
-            "0.08748, 0.09619, 0.1243, 0.1875, 0.348, 0.641", \
-            "0.1213, 0.1301, 0.1601, 0.2204, 0.367, 0.6495" \
+            "0.03726, 0.04713, 0.07726, 0.1526, 0.329", \
+            "0.03732, 0.04722, 0.07742, 0.1528, 0.3294", \
+            "0.0424, 0.05179, 0.08071, 0.1543, 0.3299", \
+            "0.06837, 0.07719, 0.1053, 0.1727, 0.3396", \
+            "0.09481, 0.1031, 0.132, 0.1959, 0.3545" \
           );
         }
       }
@@ -194,48 +193,48 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1147, 0.1305, 0.1689, 0.2452, 0.4042, 0.667", \
-            "0.1397, 0.1554, 0.1938, 0.2705, 0.4299, 0.6923", \
-            "0.2054, 0.222, 0.2617, 0.3389, 0.4981, 0.7606", \
-            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662, 0.9281", \
-            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096, 1.071" \
+            "0.09345, 0.109, 0.1466, 0.2223, 0.3809", \
+            "0.1216, 0.1372, 0.1747, 0.2505, 0.4093", \
+            "0.1943, 0.2114, 0.2511, 0.3272, 0.4859", \
+            "0.3385, 0.36, 0.413, 0.4976, 0.6556", \
+            "0.4516, 0.4753, 0.5382, 0.6379, 0.7996" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03297, 0.04406, 0.07938, 0.1752, 0.4018, 0.7853", \
-            "0.03305, 0.04416, 0.07944, 0.1755, 0.4018, 0.7854", \
-            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023, 0.7852", \
-            "0.06645, 0.0769, 0.1095, 0.193, 0.4087, 0.7877", \
-            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203, 0.7932" \
+            "0.03107, 0.04199, 0.07707, 0.1733, 0.4006", \
+            "0.03114, 0.04205, 0.07721, 0.1734, 0.4007", \
+            "0.04288, 0.05256, 0.08381, 0.1757, 0.401", \
+            "0.0815, 0.09137, 0.1218, 0.197, 0.4081", \
+            "0.1178, 0.1274, 0.1612, 0.2304, 0.4231" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.15, 0.1672, 0.2071, 0.2796, 0.417, 0.6382", \
-            "0.172, 0.1886, 0.2288, 0.3015, 0.4394, 0.6602", \
-            "0.2328, 0.2498, 0.2907, 0.3638, 0.5018, 0.7227", \
-            "0.3748, 0.3945, 0.4429, 0.524, 0.6656, 0.8868", \
-            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027, 1.025" \
+            "0.1136, 0.1298, 0.1679, 0.2379, 0.3736", \
+            "0.1393, 0.1553, 0.1933, 0.2635, 0.3993", \
+            "0.2106, 0.2273, 0.2668, 0.3375, 0.4737", \
+            "0.3487, 0.3692, 0.4195, 0.4993, 0.6373", \
+            "0.4521, 0.4746, 0.5334, 0.6264, 0.7703" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04167, 0.05179, 0.08259, 0.1578, 0.333, 0.6346", \
-            "0.04174, 0.0518, 0.0828, 0.1582, 0.3335, 0.6346", \
-            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336, 0.6346", \
-            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445, 0.6398", \
-            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601, 0.6481" \
+            "0.03722, 0.04706, 0.0771, 0.1525, 0.329", \
+            "0.03723, 0.04713, 0.07724, 0.1528, 0.3292", \
+            "0.0477, 0.05618, 0.08335, 0.1552, 0.3299", \
+            "0.08798, 0.09592, 0.1212, 0.1808, 0.3417", \
+            "0.1243, 0.1321, 0.1593, 0.2148, 0.3603" \
           );
         }
       }
@@ -245,48 +244,48 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1442, 0.1636, 0.2018, 0.2784, 0.438, 0.7016", \
-            "0.1767, 0.1925, 0.231, 0.3077, 0.4669, 0.7284", \
-            "0.223, 0.2388, 0.2773, 0.3542, 0.5143, 0.7768", \
-            "0.306, 0.3219, 0.3606, 0.4375, 0.5971, 0.8594", \
-            "0.3661, 0.3824, 0.4217, 0.4988, 0.6584, 0.9207" \
+            "0.1197, 0.1365, 0.1742, 0.2499, 0.4086", \
+            "0.1481, 0.1638, 0.2015, 0.2778, 0.4361", \
+            "0.1868, 0.2023, 0.2399, 0.3159, 0.4755", \
+            "0.2541, 0.2698, 0.3078, 0.3839, 0.5433", \
+            "0.3003, 0.3167, 0.3555, 0.432, 0.5923" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018, 0.7853", \
-            "0.03315, 0.0442, 0.07958, 0.1753, 0.402, 0.7853", \
-            "0.03326, 0.04434, 0.07954, 0.1754, 0.402, 0.7853", \
-            "0.03428, 0.04529, 0.08044, 0.1757, 0.4018, 0.7849", \
-            "0.03656, 0.04743, 0.08199, 0.1764, 0.4022, 0.7852" \
+            "0.03126, 0.04224, 0.07735, 0.1735, 0.4006", \
+            "0.03133, 0.04226, 0.07759, 0.1737, 0.4008", \
+            "0.03094, 0.04195, 0.07707, 0.1736, 0.4008", \
+            "0.03257, 0.04349, 0.07834, 0.1739, 0.4007", \
+            "0.0361, 0.04668, 0.08065, 0.1755, 0.4021" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448, 0.6665", \
-            "0.2066, 0.2232, 0.2634, 0.336, 0.4744, 0.6951", \
-            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208, 0.7416", \
-            "0.3421, 0.3588, 0.399, 0.4718, 0.6097, 0.8303", \
-            "0.4129, 0.4297, 0.4702, 0.5433, 0.6814, 0.9021" \
+            "0.1449, 0.161, 0.1991, 0.2691, 0.405", \
+            "0.1713, 0.1873, 0.2256, 0.296, 0.4309", \
+            "0.2112, 0.2271, 0.265, 0.3352, 0.4718", \
+            "0.2946, 0.3106, 0.3489, 0.4192, 0.5557", \
+            "0.3659, 0.3822, 0.4209, 0.4917, 0.6295" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04172, 0.05182, 0.08264, 0.1579, 0.333, 0.6345", \
-            "0.04176, 0.05193, 0.08285, 0.1581, 0.3335, 0.6345", \
-            "0.04163, 0.05177, 0.08271, 0.1584, 0.3334, 0.6345", \
-            "0.04217, 0.05229, 0.08314, 0.1584, 0.3328, 0.634", \
-            "0.04367, 0.05365, 0.0843, 0.1591, 0.3337, 0.6344" \
+            "0.03727, 0.04714, 0.07726, 0.1526, 0.329", \
+            "0.03726, 0.04716, 0.07744, 0.1528, 0.3293", \
+            "0.03668, 0.0466, 0.07683, 0.1527, 0.3293", \
+            "0.03782, 0.0477, 0.07787, 0.1531, 0.3289", \
+            "0.04031, 0.04997, 0.07972, 0.1546, 0.3317" \
           );
         }
       }
@@ -294,175 +293,175 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1442, 0.1636, 0.2018, 0.2784, 0.438, 0.7016", \
-            "0.1767, 0.1925, 0.231, 0.3077, 0.4669, 0.7284", \
-            "0.223, 0.2388, 0.2773, 0.3542, 0.5143, 0.7768", \
-            "0.3526, 0.3728, 0.4221, 0.5062, 0.6662, 0.9281", \
-            "0.4715, 0.4939, 0.5518, 0.6463, 0.8096, 1.071" \
+            "0.1197, 0.1365, 0.1742, 0.2499, 0.4086", \
+            "0.1481, 0.1638, 0.2015, 0.2778, 0.4361", \
+            "0.1943, 0.2114, 0.2511, 0.3272, 0.4859", \
+            "0.3385, 0.36, 0.413, 0.4976, 0.6556", \
+            "0.4516, 0.4753, 0.5382, 0.6379, 0.7996" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03306, 0.04416, 0.07947, 0.1752, 0.4018, 0.7853", \
-            "0.03315, 0.0442, 0.07958, 0.1755, 0.402, 0.7854", \
-            "0.03879, 0.04939, 0.08328, 0.1768, 0.4023, 0.7853", \
-            "0.06645, 0.0769, 0.1095, 0.193, 0.4087, 0.7877", \
-            "0.09482, 0.1049, 0.1394, 0.2166, 0.4203, 0.7932" \
+            "0.03126, 0.04224, 0.07735, 0.1735, 0.4006", \
+            "0.03133, 0.04226, 0.07759, 0.1737, 0.4008", \
+            "0.04288, 0.05256, 0.08381, 0.1757, 0.401", \
+            "0.0815, 0.09137, 0.1218, 0.197, 0.4081", \
+            "0.1178, 0.1274, 0.1612, 0.2304, 0.4231" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1775, 0.1941, 0.2342, 0.3068, 0.4448, 0.6665", \
-            "0.2066, 0.2232, 0.2634, 0.336, 0.4744, 0.6951", \
-            "0.2526, 0.2692, 0.3093, 0.3822, 0.5208, 0.7416", \
-            "0.3748, 0.3945, 0.4429, 0.524, 0.6656, 0.8868", \
-            "0.4885, 0.5101, 0.5653, 0.6556, 0.8027, 1.025" \
+            "0.1449, 0.161, 0.1991, 0.2691, 0.405", \
+            "0.1713, 0.1873, 0.2256, 0.296, 0.4309", \
+            "0.2112, 0.2273, 0.2668, 0.3375, 0.4737", \
+            "0.3487, 0.3692, 0.4195, 0.4993, 0.6373", \
+            "0.4521, 0.4746, 0.5334, 0.6264, 0.7703" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04172, 0.05182, 0.08264, 0.1579, 0.333, 0.6346", \
-            "0.04176, 0.05193, 0.08285, 0.1582, 0.3335, 0.6346", \
-            "0.0462, 0.05584, 0.08554, 0.1595, 0.3336, 0.6346", \
-            "0.07252, 0.0816, 0.1106, 0.1789, 0.3445, 0.6398", \
-            "0.09957, 0.1081, 0.1377, 0.2029, 0.3601, 0.6481" \
+            "0.03727, 0.04714, 0.07726, 0.1526, 0.329", \
+            "0.03726, 0.04716, 0.07744, 0.1528, 0.3293", \
+            "0.0477, 0.05618, 0.08335, 0.1552, 0.3299", \
+            "0.08798, 0.09592, 0.1212, 0.1808, 0.3417", \
+            "0.1243, 0.1321, 0.1593, 0.2148, 0.3603" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02787, 0.02699, 0.02714, 0.02801, 0.02871, 0.02883", \
-            "0.02799, 0.02661, 0.02665, 0.0275, 0.02791, 0.02816", \
-            "0.03142, 0.02884, 0.02748, 0.02764, 0.02824, 0.0286", \
-            "0.04985, 0.04358, 0.03716, 0.0346, 0.03394, 0.03393", \
-            "0.07219, 0.06401, 0.05245, 0.04687, 0.04446, 0.04369" \
+            "0.02712, 0.02598, 0.02604, 0.0268, 0.0274", \
+            "0.02726, 0.02582, 0.02577, 0.02659, 0.02686", \
+            "0.02966, 0.02735, 0.02641, 0.02677, 0.02749", \
+            "0.04446, 0.03897, 0.03431, 0.03268, 0.03242", \
+            "0.06377, 0.05622, 0.04737, 0.04353, 0.04206" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03606, 0.03853, 0.03756, 0.03834, 0.03866, 0.03815", \
-            "0.04068, 0.03798, 0.0371, 0.03784, 0.03821, 0.03795", \
-            "0.0437, 0.04016, 0.03799, 0.03812, 0.03861, 0.03855", \
-            "0.06321, 0.0564, 0.04811, 0.04531, 0.04479, 0.04474", \
-            "0.08537, 0.07707, 0.06358, 0.05733, 0.05521, 0.05465" \
+            "0.03319, 0.03233, 0.03187, 0.03253, 0.03298", \
+            "0.03453, 0.0321, 0.03159, 0.03242, 0.03278", \
+            "0.03702, 0.03374, 0.03221, 0.0326, 0.03323", \
+            "0.05182, 0.04591, 0.04013, 0.03862, 0.0386", \
+            "0.07065, 0.06312, 0.05301, 0.04917, 0.04808" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02751, 0.02658, 0.02674, 0.02761, 0.02831, 0.02844", \
-            "0.02758, 0.02621, 0.02625, 0.02709, 0.02751, 0.02776", \
-            "0.03102, 0.02844, 0.02708, 0.02723, 0.02784, 0.02819", \
-            "0.04944, 0.04317, 0.03675, 0.03419, 0.03352, 0.03351", \
-            "0.07178, 0.0636, 0.05204, 0.04646, 0.04404, 0.04327" \
+            "0.02475, 0.02358, 0.02364, 0.02449, 0.02504", \
+            "0.02479, 0.0234, 0.02346, 0.02418, 0.02443", \
+            "0.02723, 0.02492, 0.02398, 0.02436, 0.02507", \
+            "0.04205, 0.03655, 0.03189, 0.03026, 0.02999", \
+            "0.06136, 0.05381, 0.04496, 0.04112, 0.03964" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03633, 0.03895, 0.03797, 0.03872, 0.03904, 0.03864", \
-            "0.04109, 0.03839, 0.03752, 0.03826, 0.03864, 0.0384", \
-            "0.04412, 0.04057, 0.0384, 0.03854, 0.03902, 0.03897", \
-            "0.06363, 0.05682, 0.04853, 0.04573, 0.04521, 0.04517", \
-            "0.0858, 0.0775, 0.06401, 0.05776, 0.05564, 0.05508" \
+            "0.03534, 0.03475, 0.03425, 0.03493, 0.03523", \
+            "0.03693, 0.03445, 0.03394, 0.03476, 0.03522", \
+            "0.03934, 0.03606, 0.03451, 0.03494, 0.03557", \
+            "0.05409, 0.04818, 0.04241, 0.04091, 0.04092", \
+            "0.07291, 0.06538, 0.05528, 0.05146, 0.05038" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02794, 0.02704, 0.02714, 0.02806, 0.02868, 0.02922", \
-            "0.02758, 0.02623, 0.02637, 0.02728, 0.02738, 0.02763", \
-            "0.03112, 0.02893, 0.02803, 0.02844, 0.02929, 0.02964", \
-            "0.05435, 0.04904, 0.04438, 0.04275, 0.04246, 0.04266", \
-            "0.08658, 0.07921, 0.07031, 0.06636, 0.06486, 0.06451" \
+            "0.02386, 0.02267, 0.02297, 0.02366, 0.02433", \
+            "0.02381, 0.02237, 0.02259, 0.02333, 0.02368", \
+            "0.03022, 0.02715, 0.02548, 0.0255, 0.02624", \
+            "0.05842, 0.0516, 0.04446, 0.04168, 0.0409", \
+            "0.09339, 0.08478, 0.07224, 0.06639, 0.06395" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.05199, 0.05425, 0.05325, 0.05409, 0.05408, 0.05398", \
-            "0.05616, 0.05346, 0.05269, 0.05353, 0.05374, 0.0536", \
-            "0.05989, 0.0565, 0.05468, 0.05509, 0.05559, 0.05552", \
-            "0.08346, 0.07756, 0.07143, 0.06976, 0.06975, 0.06994", \
-            "0.1153, 0.1078, 0.09735, 0.09322, 0.09207, 0.09193" \
+            "0.03882, 0.0373, 0.03694, 0.0376, 0.03755", \
+            "0.0397, 0.03721, 0.03675, 0.03761, 0.03791", \
+            "0.04622, 0.04231, 0.03992, 0.04005, 0.04065", \
+            "0.07549, 0.06831, 0.05944, 0.05646, 0.05581", \
+            "0.1107, 0.1021, 0.08774, 0.08113, 0.07887" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.04213, 0.0473, 0.04724, 0.04804, 0.04862, 0.04838", \
-            "0.04804, 0.04677, 0.04696, 0.04789, 0.04821, 0.04867", \
-            "0.04972, 0.04836, 0.04845, 0.04935, 0.04973, 0.05003", \
-            "0.05881, 0.05725, 0.05704, 0.05781, 0.05858, 0.05887", \
-            "0.07237, 0.07047, 0.06987, 0.07045, 0.07116, 0.07165" \
+            "0.03762, 0.03798, 0.03796, 0.03876, 0.03989", \
+            "0.03983, 0.03831, 0.03837, 0.03938, 0.03924", \
+            "0.04162, 0.04025, 0.04037, 0.04117, 0.04203", \
+            "0.05096, 0.04932, 0.04913, 0.04982, 0.05043", \
+            "0.06408, 0.06191, 0.06125, 0.06182, 0.0624" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03082, 0.03566, 0.03473, 0.0356, 0.03618, 0.03665", \
-            "0.03762, 0.03494, 0.03417, 0.03485, 0.03538, 0.03562", \
-            "0.03893, 0.03612, 0.03526, 0.03605, 0.03643, 0.0367", \
-            "0.04748, 0.04457, 0.0435, 0.04422, 0.04486, 0.04517", \
-            "0.0607, 0.05758, 0.05616, 0.05672, 0.05742, 0.05776" \
+            "0.03008, 0.02985, 0.02922, 0.02993, 0.03047", \
+            "0.03225, 0.02973, 0.02927, 0.0301, 0.03023", \
+            "0.03354, 0.03108, 0.03067, 0.03147, 0.03218", \
+            "0.04246, 0.0398, 0.03908, 0.03982, 0.04048", \
+            "0.05656, 0.05352, 0.05221, 0.05261, 0.05337" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.03503, 0.03717, 0.03719, 0.03805, 0.03865, 0.0388", \
-            "0.03781, 0.0365, 0.03666, 0.03758, 0.03779, 0.03815", \
-            "0.04042, 0.03864, 0.03824, 0.0389, 0.03951, 0.03983", \
-            "0.05658, 0.05314, 0.05071, 0.05028, 0.05052, 0.05077", \
-            "0.07947, 0.07484, 0.07009, 0.06841, 0.06801, 0.06808" \
+            "0.03074, 0.03033, 0.03047, 0.03121, 0.03211", \
+            "0.03182, 0.03034, 0.03048, 0.03136, 0.03146", \
+            "0.03592, 0.0337, 0.03292, 0.03333, 0.03413", \
+            "0.05469, 0.05046, 0.04679, 0.04575, 0.04567", \
+            "0.07873, 0.07334, 0.06675, 0.06411, 0.06318" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0414, 0.04495, 0.04399, 0.04485, 0.04513, 0.04532", \
-            "0.04689, 0.0442, 0.04343, 0.04419, 0.04456, 0.04461", \
-            "0.04941, 0.04631, 0.04497, 0.04557, 0.04601, 0.04611", \
-            "0.06547, 0.06107, 0.05746, 0.05699, 0.05731, 0.05756", \
-            "0.088, 0.08269, 0.07675, 0.07497, 0.07474, 0.07484" \
+            "0.03445, 0.03357, 0.03308, 0.03377, 0.03401", \
+            "0.03597, 0.03347, 0.03301, 0.03385, 0.03407", \
+            "0.03988, 0.03669, 0.0353, 0.03576, 0.03642", \
+            "0.05897, 0.05405, 0.04926, 0.04814, 0.04814", \
+            "0.08363, 0.0778, 0.06998, 0.06687, 0.06612" \
           );
         }
       }
@@ -470,51 +469,51 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00378;
-      rise_capacitance : 0.003776;
-      rise_capacitance_range (0.002856, 0.004672);
-      fall_capacitance : 0.003784;
-      fall_capacitance_range (0.002834, 0.004673);
+      capacitance : 0.003218;
+      rise_capacitance : 0.003249;
+      rise_capacitance_range (0.002918, 0.003576);
+      fall_capacitance : 0.003188;
+      fall_capacitance_range (0.002854, 0.003521);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001891");
+          values ("-0.002244");
         }
         fall_power (scalar) {
-          values ("0.002114");
+          values ("0.002272");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003781;
-      rise_capacitance : 0.003777;
-      rise_capacitance_range (0.002856, 0.004676);
-      fall_capacitance : 0.003786;
-      fall_capacitance_range (0.002834, 0.004676);
+      capacitance : 0.003191;
+      rise_capacitance : 0.003221;
+      rise_capacitance_range (0.002834, 0.003604);
+      fall_capacitance : 0.00316;
+      fall_capacitance_range (0.00277, 0.003549);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002683");
+          values ("-0.00269");
         }
         fall_power (scalar) {
-          values ("0.0029");
+          values ("0.002709");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01118;
-      rise_capacitance : 0.0112;
-      rise_capacitance_range (0.01061, 0.0121);
-      fall_capacitance : 0.01115;
-      fall_capacitance_range (0.01054, 0.01204);
+      capacitance : 0.006623;
+      rise_capacitance : 0.006589;
+      rise_capacitance_range (0.005214, 0.007957);
+      fall_capacitance : 0.006656;
+      fall_capacitance_range (0.005388, 0.007957);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002518");
+          values ("-0.001218");
         }
         fall_power (scalar) {
-          values ("0.01676");
+          values ("0.01049");
         }
       }
     }

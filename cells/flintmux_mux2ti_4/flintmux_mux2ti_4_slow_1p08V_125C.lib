@@ -37,105 +37,104 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : flintmux_mux2ti_4_slow_1p08V_125C;
-  lu_table_template (flintmux_delay_5x6) {
+  lu_table_template (flintmux_delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
-  power_lut_template (flintmux_power_5x6) {
+  power_lut_template (flintmux_power_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
+    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
   }
   cell (flintmux_mux2ti_4) {
-    area : 27.216;
-    cell_footprint : "mux2ti";
-    cell_leakage_power : 1916;
+    area : 19.9584;
+    cell_leakage_power : 1931;
     leakage_power () {
-      value : 2159;
+      value : 2126;
       when : "!A0&!A1&!S";
     }
     leakage_power () {
-      value : 2425;
+      value : 2405;
       when : "!A0&!A1&S";
     }
     leakage_power () {
-      value : 2221;
+      value : 2192;
       when : "!A0&A1&!S";
     }
     leakage_power () {
-      value : 1796;
+      value : 1795;
       when : "!A0&A1&S";
     }
     leakage_power () {
-      value : 1529;
+      value : 1520;
       when : "A0&!A1&!S";
     }
     leakage_power () {
-      value : 2488;
+      value : 2471;
       when : "A0&!A1&S";
     }
     leakage_power () {
-      value : 1222;
+      value : 1329;
       when : "A0&A1&!S";
     }
     leakage_power () {
-      value : 1489;
+      value : 1605;
       when : "A0&A1&S";
     }
     pin (X) {
       direction : "output";
       function : "(!S&A0) | (S&A1)";
       min_capacitance : 0.004;
-      max_capacitance : 1.2;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A0";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2658, 0.3037, 0.393, 0.5763, 0.9681, 1.616", \
-            "0.2962, 0.3344, 0.4237, 0.6071, 0.9984, 1.647", \
-            "0.39, 0.4281, 0.5174, 0.7013, 1.093, 1.741", \
-            "0.7007, 0.7484, 0.8491, 1.036, 1.426, 2.073", \
-            "0.9523, 1.011, 1.135, 1.332, 1.721, 2.367" \
+            "0.2496, 0.2872, 0.3746, 0.556, 0.9476", \
+            "0.281, 0.3188, 0.4065, 0.5885, 0.9793", \
+            "0.3708, 0.4086, 0.4962, 0.6786, 1.07", \
+            "0.66, 0.7051, 0.802, 0.9871, 1.377", \
+            "0.9126, 0.9668, 1.08, 1.274, 1.664" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0816, 0.106, 0.1871, 0.4183, 0.9673, 1.893", \
-            "0.08183, 0.1063, 0.1876, 0.4187, 0.9673, 1.893", \
-            "0.08186, 0.1063, 0.188, 0.4187, 0.9673, 1.893", \
-            "0.1308, 0.1523, 0.2175, 0.4297, 0.9687, 1.893", \
-            "0.1891, 0.2129, 0.2747, 0.4597, 0.979, 1.896" \
+            "0.07196, 0.09639, 0.1789, 0.4131, 0.9641", \
+            "0.07212, 0.09642, 0.179, 0.4132, 0.964", \
+            "0.07225, 0.09667, 0.1792, 0.4131, 0.9641", \
+            "0.1027, 0.1252, 0.199, 0.4207, 0.9654", \
+            "0.145, 0.1683, 0.237, 0.4412, 0.9724" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3553, 0.3997, 0.4963, 0.6742, 1.018, 1.571", \
-            "0.3841, 0.4268, 0.5233, 0.7007, 1.044, 1.598", \
-            "0.4716, 0.5142, 0.6107, 0.7887, 1.132, 1.686", \
-            "0.7937, 0.8415, 0.9452, 1.126, 1.47, 2.023", \
-            "1.059, 1.116, 1.238, 1.431, 1.78, 2.333" \
+            "0.3069, 0.3488, 0.4393, 0.6088, 0.9478", \
+            "0.3383, 0.3789, 0.4702, 0.6404, 0.9789", \
+            "0.4193, 0.4599, 0.5511, 0.7216, 1.06", \
+            "0.6842, 0.7297, 0.8285, 1.004, 1.343", \
+            "0.9089, 0.9615, 1.074, 1.26, 1.602" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1042, 0.1305, 0.2023, 0.3833, 0.8074, 1.538", \
-            "0.1047, 0.1298, 0.2028, 0.3836, 0.8072, 1.538", \
-            "0.1049, 0.1301, 0.2027, 0.3838, 0.8074, 1.538", \
-            "0.1446, 0.1657, 0.2275, 0.3958, 0.8103, 1.539", \
-            "0.2049, 0.2267, 0.2841, 0.4337, 0.8299, 1.546" \
+            "0.08791, 0.1114, 0.1824, 0.3655, 0.796", \
+            "0.08797, 0.1114, 0.1827, 0.366, 0.796", \
+            "0.08799, 0.1115, 0.1827, 0.3659, 0.7959", \
+            "0.1151, 0.1368, 0.2025, 0.3762, 0.799", \
+            "0.1558, 0.1776, 0.2393, 0.4026, 0.8121" \
           );
         }
       }
@@ -143,48 +142,48 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
         related_pin : "A1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.2653, 0.3032, 0.3924, 0.5756, 0.9674, 1.615", \
-            "0.2955, 0.3336, 0.4228, 0.6062, 0.9975, 1.646", \
-            "0.3896, 0.4276, 0.5168, 0.7006, 1.092, 1.74", \
-            "0.7005, 0.7482, 0.8489, 1.035, 1.425, 2.073", \
-            "0.9522, 1.011, 1.135, 1.332, 1.72, 2.366" \
+            "0.2462, 0.2835, 0.3706, 0.552, 0.9435", \
+            "0.2786, 0.3161, 0.4033, 0.5852, 0.976", \
+            "0.3695, 0.407, 0.4942, 0.6764, 1.067", \
+            "0.6601, 0.705, 0.8016, 0.9868, 1.377", \
+            "0.9129, 0.967, 1.081, 1.274, 1.664" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.08152, 0.106, 0.187, 0.4183, 0.9673, 1.893", \
-            "0.08175, 0.1062, 0.1875, 0.4186, 0.9673, 1.893", \
-            "0.0818, 0.1062, 0.1879, 0.4187, 0.9672, 1.893", \
-            "0.1308, 0.1523, 0.2175, 0.4297, 0.9687, 1.893", \
-            "0.1891, 0.2129, 0.2747, 0.4597, 0.979, 1.896" \
+            "0.07138, 0.09569, 0.1784, 0.4129, 0.9641", \
+            "0.07148, 0.09563, 0.1787, 0.4129, 0.964", \
+            "0.07167, 0.09595, 0.1786, 0.4131, 0.9641", \
+            "0.1026, 0.1249, 0.1987, 0.4208, 0.9654", \
+            "0.145, 0.1683, 0.2368, 0.4412, 0.9727" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3552, 0.3997, 0.4963, 0.6736, 1.018, 1.571", \
-            "0.3844, 0.427, 0.5236, 0.7007, 1.044, 1.598", \
-            "0.4718, 0.5144, 0.611, 0.7887, 1.132, 1.686", \
-            "0.7939, 0.8416, 0.9453, 1.126, 1.47, 2.023", \
-            "1.059, 1.116, 1.238, 1.431, 1.78, 2.333" \
+            "0.3123, 0.3543, 0.445, 0.6145, 0.9536", \
+            "0.3427, 0.3835, 0.4749, 0.6454, 0.9839", \
+            "0.4226, 0.4633, 0.5548, 0.7254, 1.064", \
+            "0.6861, 0.7317, 0.8308, 1.006, 1.345", \
+            "0.9105, 0.963, 1.076, 1.261, 1.604" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1042, 0.1305, 0.2024, 0.3833, 0.8074, 1.538", \
-            "0.1048, 0.1298, 0.2028, 0.3836, 0.8072, 1.538", \
-            "0.105, 0.1302, 0.2027, 0.3839, 0.8074, 1.538", \
-            "0.1445, 0.1656, 0.2274, 0.3957, 0.8103, 1.539", \
-            "0.2049, 0.2266, 0.2841, 0.4337, 0.83, 1.546" \
+            "0.08809, 0.1116, 0.1827, 0.3656, 0.796", \
+            "0.08818, 0.1117, 0.183, 0.3661, 0.796", \
+            "0.08818, 0.1117, 0.183, 0.3659, 0.796", \
+            "0.1151, 0.1369, 0.2027, 0.3765, 0.7992", \
+            "0.1558, 0.1775, 0.2399, 0.403, 0.8125" \
           );
         }
       }
@@ -194,48 +193,48 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A0&A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.267, 0.3049, 0.394, 0.577, 0.9692, 1.617", \
-            "0.2992, 0.3372, 0.4266, 0.6101, 1.001, 1.649", \
-            "0.3896, 0.4276, 0.5169, 0.7008, 1.092, 1.74", \
-            "0.6854, 0.7304, 0.8289, 1.016, 1.407, 2.054", \
-            "0.9441, 0.9982, 1.114, 1.31, 1.701, 2.347" \
+            "0.2151, 0.2524, 0.3397, 0.5213, 0.9123", \
+            "0.2453, 0.2828, 0.3701, 0.5519, 0.9426", \
+            "0.3405, 0.3779, 0.465, 0.6471, 1.038", \
+            "0.6218, 0.6717, 0.7741, 0.959, 1.348", \
+            "0.8446, 0.9055, 1.033, 1.23, 1.617" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07678, 0.1014, 0.184, 0.4172, 0.9672, 1.893", \
-            "0.07695, 0.1016, 0.1846, 0.4173, 0.9671, 1.893", \
-            "0.07704, 0.1017, 0.1845, 0.4175, 0.9672, 1.893", \
-            "0.1069, 0.1297, 0.2042, 0.4252, 0.9687, 1.893", \
-            "0.15, 0.1737, 0.2431, 0.4469, 0.9766, 1.896" \
+            "0.07137, 0.09561, 0.1782, 0.4129, 0.9639", \
+            "0.07158, 0.09582, 0.1783, 0.413, 0.9641", \
+            "0.07198, 0.09618, 0.1791, 0.413, 0.9641", \
+            "0.127, 0.148, 0.2125, 0.4247, 0.9661", \
+            "0.1851, 0.2088, 0.2703, 0.4539, 0.9754" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3556, 0.4006, 0.4966, 0.6721, 1.014, 1.568", \
-            "0.3872, 0.43, 0.5269, 0.7032, 1.045, 1.598", \
-            "0.4671, 0.5099, 0.6067, 0.7833, 1.125, 1.678", \
-            "0.744, 0.791, 0.8946, 1.076, 1.418, 1.971", \
-            "0.9882, 1.042, 1.159, 1.352, 1.699, 2.252" \
+            "0.2179, 0.3065, 0.3976, 0.5672, 0.9056", \
+            "0.2932, 0.3339, 0.425, 0.5947, 0.9328", \
+            "0.3824, 0.4229, 0.5139, 0.684, 1.022", \
+            "0.6623, 0.711, 0.8134, 0.9887, 1.327", \
+            "0.8749, 0.9328, 1.056, 1.244, 1.584" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.09998, 0.1244, 0.1966, 0.3787, 0.8057, 1.538", \
-            "0.1001, 0.1245, 0.1969, 0.379, 0.8055, 1.538", \
-            "0.1001, 0.1245, 0.197, 0.379, 0.8057, 1.538", \
-            "0.1247, 0.1476, 0.2152, 0.3888, 0.8086, 1.539", \
-            "0.1658, 0.1886, 0.2532, 0.4174, 0.824, 1.545" \
+            "0.08644, 0.1113, 0.1823, 0.3654, 0.7959", \
+            "0.08799, 0.1113, 0.1827, 0.3655, 0.796", \
+            "0.08801, 0.1115, 0.1828, 0.366, 0.796", \
+            "0.1405, 0.1594, 0.2162, 0.3822, 0.8005", \
+            "0.2021, 0.2222, 0.2745, 0.4183, 0.8175" \
           );
         }
       }
@@ -245,48 +244,48 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A0&!A1";
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3282, 0.3901, 0.4787, 0.662, 1.055, 1.703", \
-            "0.3842, 0.4226, 0.5124, 0.6971, 1.089, 1.737", \
-            "0.4798, 0.5181, 0.6079, 0.7924, 1.184, 1.832", \
-            "0.6791, 0.7175, 0.8072, 0.9913, 1.383, 2.031", \
-            "0.8273, 0.8659, 0.9558, 1.14, 1.531, 2.179" \
+            "0.2719, 0.3175, 0.4048, 0.5863, 0.9785", \
+            "0.3161, 0.354, 0.4415, 0.6229, 1.014", \
+            "0.4004, 0.4383, 0.5261, 0.7087, 1.1", \
+            "0.5597, 0.5977, 0.6854, 0.8675, 1.258", \
+            "0.6757, 0.7142, 0.8023, 0.9847, 1.375" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07699, 0.1016, 0.1842, 0.4172, 0.9671, 1.893", \
-            "0.0772, 0.1016, 0.1846, 0.4175, 0.9672, 1.893", \
-            "0.07714, 0.1018, 0.1847, 0.4177, 0.9671, 1.893", \
-            "0.07783, 0.1023, 0.185, 0.4173, 0.967, 1.893", \
-            "0.07915, 0.1035, 0.1857, 0.4175, 0.9666, 1.892" \
+            "0.07196, 0.09634, 0.1789, 0.4131, 0.9638", \
+            "0.07206, 0.09652, 0.1793, 0.4134, 0.9641", \
+            "0.07214, 0.09658, 0.1793, 0.4134, 0.964", \
+            "0.07237, 0.09681, 0.1794, 0.4124, 0.9638", \
+            "0.07472, 0.09869, 0.1804, 0.4134, 0.9631" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.4245, 0.4669, 0.5634, 0.7391, 1.082, 1.635", \
-            "0.4594, 0.5022, 0.5991, 0.776, 1.117, 1.67", \
-            "0.5517, 0.5945, 0.6914, 0.8681, 1.209, 1.762", \
-            "0.749, 0.7917, 0.8883, 1.064, 1.405, 1.958", \
-            "0.9047, 0.9474, 1.044, 1.221, 1.561, 2.114" \
+            "0.3394, 0.3798, 0.4708, 0.6402, 0.9802", \
+            "0.3758, 0.4164, 0.5074, 0.6761, 1.014", \
+            "0.456, 0.4967, 0.5881, 0.7586, 1.097", \
+            "0.6241, 0.6646, 0.7556, 0.9254, 1.263", \
+            "0.7622, 0.803, 0.8944, 1.065, 1.402" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1, 0.1244, 0.1967, 0.3786, 0.8056, 1.538", \
-            "0.1001, 0.1246, 0.197, 0.379, 0.8057, 1.538", \
-            "0.1002, 0.1246, 0.197, 0.379, 0.8059, 1.538", \
-            "0.1001, 0.1245, 0.1967, 0.3785, 0.8056, 1.538", \
-            "0.1007, 0.1249, 0.1973, 0.3789, 0.8046, 1.537" \
+            "0.08809, 0.1116, 0.1827, 0.3656, 0.796", \
+            "0.08819, 0.1117, 0.1831, 0.3659, 0.7961", \
+            "0.08821, 0.1117, 0.1828, 0.366, 0.7961", \
+            "0.08773, 0.1113, 0.1824, 0.3644, 0.7955", \
+            "0.0889, 0.1124, 0.1833, 0.3657, 0.7945" \
           );
         }
       }
@@ -294,175 +293,175 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
         related_pin : "S";
         timing_sense : non_unate;
         timing_type : combinational;
-        cell_rise (flintmux_delay_5x6) {
+        cell_rise (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.3282, 0.3901, 0.4787, 0.662, 1.055, 1.703", \
-            "0.3842, 0.4226, 0.5124, 0.6971, 1.089, 1.737", \
-            "0.4798, 0.5181, 0.6079, 0.7924, 1.184, 1.832", \
-            "0.6854, 0.7304, 0.8289, 1.016, 1.407, 2.054", \
-            "0.9441, 0.9982, 1.114, 1.31, 1.701, 2.347" \
+            "0.2719, 0.3175, 0.4048, 0.5863, 0.9785", \
+            "0.3161, 0.354, 0.4415, 0.6229, 1.014", \
+            "0.4004, 0.4383, 0.5261, 0.7087, 1.1", \
+            "0.6218, 0.6717, 0.7741, 0.959, 1.348", \
+            "0.8446, 0.9055, 1.033, 1.23, 1.617" \
           );
         }
-        rise_transition (flintmux_delay_5x6) {
+        rise_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.07699, 0.1016, 0.1842, 0.4172, 0.9672, 1.893", \
-            "0.0772, 0.1016, 0.1846, 0.4175, 0.9672, 1.893", \
-            "0.07714, 0.1018, 0.1847, 0.4177, 0.9672, 1.893", \
-            "0.1069, 0.1297, 0.2042, 0.4252, 0.9687, 1.893", \
-            "0.15, 0.1737, 0.2431, 0.4469, 0.9766, 1.896" \
+            "0.07196, 0.09634, 0.1789, 0.4131, 0.9639", \
+            "0.07206, 0.09652, 0.1793, 0.4134, 0.9641", \
+            "0.07214, 0.09658, 0.1793, 0.4134, 0.9641", \
+            "0.127, 0.148, 0.2125, 0.4247, 0.9661", \
+            "0.1851, 0.2088, 0.2703, 0.4539, 0.9754" \
           );
         }
-        cell_fall (flintmux_delay_5x6) {
+        cell_fall (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.4245, 0.4669, 0.5634, 0.7391, 1.082, 1.635", \
-            "0.4594, 0.5022, 0.5991, 0.776, 1.117, 1.67", \
-            "0.5517, 0.5945, 0.6914, 0.8681, 1.209, 1.762", \
-            "0.749, 0.7917, 0.8946, 1.076, 1.418, 1.971", \
-            "0.9882, 1.042, 1.159, 1.352, 1.699, 2.252" \
+            "0.3394, 0.3798, 0.4708, 0.6402, 0.9802", \
+            "0.3758, 0.4164, 0.5074, 0.6761, 1.014", \
+            "0.456, 0.4967, 0.5881, 0.7586, 1.097", \
+            "0.6623, 0.711, 0.8134, 0.9887, 1.327", \
+            "0.8749, 0.9328, 1.056, 1.244, 1.584" \
           );
         }
-        fall_transition (flintmux_delay_5x6) {
+        fall_transition (flintmux_delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.1, 0.1244, 0.1967, 0.3787, 0.8057, 1.538", \
-            "0.1001, 0.1246, 0.197, 0.379, 0.8057, 1.538", \
-            "0.1002, 0.1246, 0.197, 0.379, 0.8059, 1.538", \
-            "0.1247, 0.1476, 0.2152, 0.3888, 0.8086, 1.539", \
-            "0.1658, 0.1886, 0.2532, 0.4174, 0.824, 1.545" \
+            "0.08809, 0.1116, 0.1827, 0.3656, 0.796", \
+            "0.08819, 0.1117, 0.1831, 0.3659, 0.7961", \
+            "0.08821, 0.1117, 0.1828, 0.366, 0.7961", \
+            "0.1405, 0.1594, 0.2162, 0.3822, 0.8005", \
+            "0.2021, 0.2222, 0.2745, 0.4183, 0.8175" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01598, 0.01658, 0.01723, 0.01795, 0.01833, 0.01848", \
-            "0.01637, 0.01643, 0.01706, 0.01774, 0.01811, 0.01825", \
-            "0.01617, 0.01619, 0.01668, 0.01734, 0.0178, 0.018", \
-            "0.0179, 0.01711, 0.0169, 0.01723, 0.0177, 0.01803", \
-            "0.02116, 0.01934, 0.01832, 0.01823, 0.01853, 0.01884" \
+            "0.0154, 0.01568, 0.01625, 0.01687, 0.01722", \
+            "0.01557, 0.01559, 0.01615, 0.01673, 0.01706", \
+            "0.01551, 0.01551, 0.01598, 0.01659, 0.01698", \
+            "0.01664, 0.01606, 0.01603, 0.01641, 0.01685", \
+            "0.01903, 0.01762, 0.01699, 0.01706, 0.0174" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01758, 0.0232, 0.0236, 0.02432, 0.02451, 0.02453", \
-            "0.02298, 0.02285, 0.0234, 0.02413, 0.02444, 0.02441", \
-            "0.023, 0.02271, 0.0231, 0.02379, 0.0242, 0.02422", \
-            "0.02504, 0.02389, 0.02341, 0.02374, 0.02422, 0.02442", \
-            "0.02863, 0.02648, 0.02494, 0.02473, 0.02504, 0.02532" \
+            "0.01739, 0.01915, 0.01968, 0.02068, 0.02186", \
+            "0.01923, 0.01905, 0.01961, 0.02026, 0.02055", \
+            "0.01929, 0.01902, 0.01947, 0.02013, 0.0205", \
+            "0.0206, 0.0197, 0.01953, 0.01998, 0.02046", \
+            "0.02312, 0.02144, 0.02052, 0.0206, 0.021" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01577, 0.01632, 0.01698, 0.0177, 0.01808, 0.01822", \
-            "0.01612, 0.01618, 0.01681, 0.01749, 0.01785, 0.01798", \
-            "0.01592, 0.01594, 0.01643, 0.01708, 0.01753, 0.01773", \
-            "0.01765, 0.01685, 0.01665, 0.01697, 0.01743, 0.01775", \
-            "0.0209, 0.01908, 0.01806, 0.01797, 0.01827, 0.01857" \
+            "0.01405, 0.01429, 0.01488, 0.01549, 0.01583", \
+            "0.01416, 0.01419, 0.01475, 0.01535, 0.01567", \
+            "0.01407, 0.01408, 0.01456, 0.01518, 0.01557", \
+            "0.0152, 0.01461, 0.01458, 0.01497, 0.01541", \
+            "0.01759, 0.01617, 0.01554, 0.01562, 0.01595" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0177, 0.02347, 0.02385, 0.02461, 0.02483, 0.02486", \
-            "0.02323, 0.02311, 0.02366, 0.02438, 0.02473, 0.02469", \
-            "0.02326, 0.02297, 0.02337, 0.02406, 0.02447, 0.0245", \
-            "0.02532, 0.02416, 0.02368, 0.02402, 0.0245, 0.0247", \
-            "0.02891, 0.02675, 0.02522, 0.02501, 0.02533, 0.0256" \
+            "0.01851, 0.0207, 0.0211, 0.02173, 0.0225", \
+            "0.02061, 0.02045, 0.021, 0.02165, 0.02196", \
+            "0.02065, 0.02039, 0.02084, 0.02152, 0.02191", \
+            "0.02195, 0.02106, 0.02089, 0.02136, 0.02185", \
+            "0.02448, 0.02279, 0.02188, 0.02197, 0.02238" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "!A0&A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01657, 0.01711, 0.01775, 0.0185, 0.01887, 0.01901", \
-            "0.0164, 0.01646, 0.017, 0.01764, 0.01802, 0.01816", \
-            "0.01606, 0.01609, 0.01662, 0.01737, 0.01781, 0.01801", \
-            "0.0178, 0.01729, 0.01729, 0.01774, 0.01824, 0.01855", \
-            "0.02157, 0.02028, 0.01968, 0.01979, 0.02018, 0.0205" \
+            "0.007276, 0.01407, 0.01479, 0.01537, 0.01566", \
+            "0.01355, 0.01363, 0.0143, 0.0149, 0.01518", \
+            "0.01354, 0.0135, 0.01395, 0.01459, 0.015", \
+            "0.01672, 0.01567, 0.01534, 0.01562, 0.01604", \
+            "0.02182, 0.01964, 0.01841, 0.01826, 0.01851" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02811, 0.03358, 0.03403, 0.03457, 0.03485, 0.0351", \
-            "0.03296, 0.03282, 0.03334, 0.03395, 0.03426, 0.03431", \
-            "0.0329, 0.0326, 0.03306, 0.0338, 0.03423, 0.03427", \
-            "0.03485, 0.03395, 0.03375, 0.03424, 0.03478, 0.03498", \
-            "0.03874, 0.03709, 0.03613, 0.03622, 0.03667, 0.03698" \
+            "0.009842, 0.0226, 0.02328, 0.02382, 0.02295", \
+            "0.02224, 0.02224, 0.02286, 0.02342, 0.02352", \
+            "0.02246, 0.02217, 0.02262, 0.02332, 0.02368", \
+            "0.02602, 0.02463, 0.02404, 0.02434, 0.02475", \
+            "0.03137, 0.02889, 0.02715, 0.0269, 0.02718" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         when : "A0&!A1";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.0223, 0.02979, 0.03029, 0.03108, 0.03119, 0.03169", \
-            "0.02897, 0.02919, 0.02987, 0.03051, 0.03096, 0.03124", \
-            "0.02897, 0.02909, 0.02977, 0.03044, 0.03085, 0.03103", \
-            "0.02976, 0.02979, 0.03035, 0.03106, 0.03151, 0.03171", \
-            "0.03119, 0.03117, 0.03165, 0.03232, 0.03278, 0.03301" \
+            "0.02086, 0.02343, 0.02384, 0.02375, 0.02544", \
+            "0.02306, 0.02316, 0.02367, 0.02423, 0.02466", \
+            "0.02332, 0.02338, 0.02395, 0.02454, 0.02488", \
+            "0.02429, 0.0243, 0.02481, 0.02542, 0.02577", \
+            "0.02578, 0.02573, 0.02617, 0.02675, 0.02716" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01327, 0.02189, 0.02229, 0.02302, 0.0236, 0.02377", \
-            "0.02139, 0.02121, 0.02175, 0.02239, 0.02282, 0.023", \
-            "0.02127, 0.02098, 0.02147, 0.02216, 0.02259, 0.02277", \
-            "0.02202, 0.02165, 0.02205, 0.02279, 0.02323, 0.02343", \
-            "0.02347, 0.02307, 0.02341, 0.02412, 0.02459, 0.0248" \
+            "0.01537, 0.01804, 0.01845, 0.01908, 0.01952", \
+            "0.01788, 0.0177, 0.01821, 0.01883, 0.0192", \
+            "0.01795, 0.01769, 0.01821, 0.0189, 0.01926", \
+            "0.0187, 0.01843, 0.0189, 0.01956, 0.01994", \
+            "0.02019, 0.01987, 0.02026, 0.02091, 0.02133" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
-        rise_power (flintmux_power_5x6) {
+        rise_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.01944, 0.02345, 0.02402, 0.02479, 0.02503, 0.02535", \
-            "0.02268, 0.02283, 0.02343, 0.02408, 0.02449, 0.0247", \
-            "0.02252, 0.02259, 0.02319, 0.02391, 0.02433, 0.02452", \
-            "0.02378, 0.02354, 0.02382, 0.0244, 0.02487, 0.02513", \
-            "0.02638, 0.02573, 0.02566, 0.02606, 0.02648, 0.02676" \
+            "0.01407, 0.01875, 0.01932, 0.01956, 0.02055", \
+            "0.0183, 0.0184, 0.01899, 0.01956, 0.01992", \
+            "0.01843, 0.01844, 0.01895, 0.01957, 0.01994", \
+            "0.0205, 0.01999, 0.02007, 0.02052, 0.0209", \
+            "0.0238, 0.02269, 0.02229, 0.02251, 0.02284" \
           );
         }
-        fall_power (flintmux_power_5x6) {
+        fall_power (flintmux_power_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
+          index_2 ("0.004, 0.02, 0.08, 0.24, 0.6");
           values ( \
-            "0.02069, 0.02773, 0.02816, 0.02879, 0.02922, 0.02944", \
-            "0.02718, 0.02701, 0.02754, 0.02817, 0.02854, 0.02865", \
-            "0.02708, 0.02679, 0.02726, 0.02798, 0.02841, 0.02852", \
-            "0.02844, 0.0278, 0.0279, 0.02851, 0.02901, 0.02921", \
-            "0.03111, 0.03008, 0.02977, 0.03017, 0.03063, 0.03089" \
+            "0.01261, 0.02032, 0.02087, 0.02145, 0.02124", \
+            "0.02006, 0.01997, 0.02054, 0.02112, 0.02136", \
+            "0.0202, 0.01993, 0.02041, 0.02111, 0.02147", \
+            "0.02236, 0.02153, 0.02147, 0.02195, 0.02235", \
+            "0.02578, 0.02438, 0.02371, 0.02391, 0.02425" \
           );
         }
       }
@@ -470,51 +469,51 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003531;
-      rise_capacitance : 0.003529;
-      rise_capacitance_range (0.002695, 0.004341);
-      fall_capacitance : 0.003532;
-      fall_capacitance_range (0.002673, 0.004338);
+      capacitance : 0.002896;
+      rise_capacitance : 0.00293;
+      rise_capacitance_range (0.002621, 0.003233);
+      fall_capacitance : 0.002862;
+      fall_capacitance_range (0.002557, 0.003167);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001187");
+          values ("-0.001307");
         }
         fall_power (scalar) {
-          values ("0.001319");
+          values ("0.00134");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003532;
-      rise_capacitance : 0.003531;
-      rise_capacitance_range (0.002694, 0.004344);
-      fall_capacitance : 0.003534;
-      fall_capacitance_range (0.002672, 0.004341);
+      capacitance : 0.002868;
+      rise_capacitance : 0.002903;
+      rise_capacitance_range (0.002538, 0.003261);
+      fall_capacitance : 0.002834;
+      fall_capacitance_range (0.002474, 0.003194);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001708");
+          values ("-0.001608");
         }
         fall_power (scalar) {
-          values ("0.001834");
+          values ("0.001629");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01053;
-      rise_capacitance : 0.01056;
-      rise_capacitance_range (0.009975, 0.01141);
-      fall_capacitance : 0.0105;
-      fall_capacitance_range (0.009906, 0.01134);
+      capacitance : 0.00614;
+      rise_capacitance : 0.00611;
+      rise_capacitance_range (0.0049, 0.007313);
+      fall_capacitance : 0.00617;
+      fall_capacitance_range (0.005062, 0.007313);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001295");
+          values ("-0.0006631");
         }
         fall_power (scalar) {
-          values ("0.01075");
+          values ("0.006505");
         }
       }
     }

@@ -1,11 +1,8 @@
-"""2:1 multiplexers composed from stage blocks (generators/blocks.py).
+"""The serialisers composed from stage blocks (generators/blocks.py).
 
-mux2ti   tri-state-inverter style: S -> SB; clocked inverters on A0 (on while
-         S=0) and A1 (on while S=1) share their output n; n -> X by an output
-         inverter with ``nf`` fingers (the drive). Ten sites at x1.
-mux2tg   transmission-gate style: input inverters, a TG pair onto n, the
-         output inverter; S -> SB by its own inverter. (x2, x4; the x1 cell has
-         its own compact generator, generators/mux2tg.py.)
+(The plain 2:1 muxes have their own compact generators: generators/mux2tg.py for the
+transmission-gate cells, generators/mux2ti.py for the clocked-inverter cells.)
+
 sermux   the thesis's dual-edge flip-flop as a half-rate serialiser: a C2MOS
          latch on D0 transparent while CK=0 and one on D1 transparent while
          CK=1, a clock-selected transmission-gate pair fed by the latch output
@@ -30,30 +27,6 @@ def _nf(nf: int) -> int:
     if nf < 1:
         raise ValueError(f"nf={nf} must be >= 1")
     return nf
-
-
-def mux2ti(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
-    """X = S ? A1 : A0, clocked-inverter style; nf output fingers (1, 2, 4 ...)."""
-    stages = [
-        ("inv", F, {"A": "S", "Y": "SB"}),
-        ("cinv", {}, {"A": "A0", "EN": "SB", "ENB": "S", "Y": "n"}),
-        ("cinv", F, {"A": "A1", "EN": "S", "ENB": "SB", "Y": "n"}),
-        ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
-    ]
-    pins = {"S": ("0", "A"), "A0": ("1", "A"), "A1": ("2", "A"), "X": ("3", "Y")}
-    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
-
-
-def mux2tg(*, name: str, nf: int = 1, wn: float = WN, wp: float = WP):
-    """X = S ? A1 : A0, transmission-gate style; nf output fingers."""
-    stages = [
-        ("inv", F, {"A": "S", "Y": "SB"}),
-        ("tgmux", {}, {"A0": "A0", "A1": "A1", "S1": "S", "S2": "S", "SB1": "SB", "SB2": "SB",
-                       "Y": "n"}),
-        ("inv", {"nf": _nf(nf), **OUT}, {"A": "n", "Y": "X"}),
-    ]
-    pins = {"S": ("0", "A"), "A0": ("1", "A0"), "A1": ("1", "A1"), "X": ("2", "Y")}
-    return compose(name, stages, wn=wn, wp=wp, pins=pins, outputs=("X",))
 
 
 # Serialiser device groups (issue 12): (fingers or parallel blocks, wn, wp per finger, um).

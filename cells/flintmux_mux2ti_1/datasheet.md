@@ -19,9 +19,9 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.65 / 3.53 |
-| A1 | input | 3.65 / 3.53 |
-| S | input | 10.84 / 10.53 |
+| A0 | input | 3.05 / 2.90 |
+| A1 | input | 3.02 / 2.87 |
+| S | input | 6.37 / 6.14 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -33,9 +33,9 @@
 
 ## Physical
 
-- Size 4.80 x 3.78 um = 18.14 um2 (10 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (6 gate fingers, total W 3.94 um), 6 sg13_lv_pmos (6 gate fingers, total W 5.62 um).
-- Drawn by `flintmux.layout.generators.mux.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 3.84 x 3.78 um = 14.52 um2 (8 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (6 gate fingers, total W 3.74 um), 6 sg13_lv_pmos (6 gate fingers, total W 5.62 um).
+- Drawn by `flintmux.layout.generators.mux2ti.mux2ti` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_mux2ti_1](../../build/datasheets/flintmux_mux2ti_1.png)
@@ -46,13 +46,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 154.2 / 187.9 | 65.1 / 65.5 | 240.2 / 290.0 |
-| A1 -> X | combinational | 153.8 / 188.0 | 65.0 / 65.6 | 239.7 / 290.0 |
-| S -> X | combinational | 210.8 / 234.0 | 63.2 / 61.8 | 329.2 / 363.6 |
+| A0 -> X | combinational | 137.8 / 154.2 | 58.4 / 53.3 | 212.3 / 234.5 |
+| A1 -> X | combinational | 135.6 / 157.1 | 58.1 / 53.4 | 208.9 / 239.6 |
+| S -> X | combinational | 162.6 / 178.2 | 58.4 / 53.4 | 249.3 / 273.5 |
 
 ## Power
 
-- Leakage (mean over input states): 187.1 pW typ, 1004.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 173.7 pW typ, 1018.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -60,5 +60,15 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 18.14 | A0 -> X | 154.2 / 187.9 | 3.65 |
+| flintmux_mux2ti_1 | 14.52 | A0 -> X | 137.8 / 154.2 | 3.05 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
+
+## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
+
+Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+
+| cell | area um2 | delay ps | area x delay | ratio |
+|---|---|---|---|---|
+| flintmux_mux2ti_1 | 14.52 | 162.9 | 2365 | 0.86 |
+| sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
+| sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |
