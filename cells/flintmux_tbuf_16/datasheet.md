@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell o
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 83.46 | 189.4 | 15806 | 1.82 |
+| flintmux_tbuf_16 | 83.46 | 189.4 | 15804 | 1.82 |
 | sg13g2_ebufn_2 | 18.14 | 489.5 | 8882 | 1.02 |
 | sg13g2_ebufn_4 | 27.22 | 319.4 | 8693 | 1.00 |
 | sg13g2_ebufn_8 | 45.36 | 215.0 | 9752 | 1.12 |
