@@ -109,3 +109,17 @@ Next cuts, in order of yield (not done here):
    preamble included (the preamble is ~1/3 of each window and needs no fine steps);
 3. input-capacitance transients use 2 ps steps over 2.3 ns windows (12-24 transients a cell,
    5-20 % of a combinational cell): the charge needs far fewer.
+
+## Later runs (less load on the shared cores)
+
+- Final code, 14 cells x 3 corners (before the serialisers and muxes were redesigned on main):
+  **986 s wall, 1932 worker-seconds** on 2 workers. Per cell (3 corners): tinv/tbuf 23-46 s,
+  muxes 80-113 s, sermux_1 595 s, sermux_2 596 s (174-240 s a job, 544-577 transients).
+  Before this work, stop 10 measured sermux_1 typ alone on one core at 333 s (~800
+  transients) and the whole library at 2774 s wall inside the CI.
+- The redesigned serialisers (main, 8bb0300): 499-516 transients a job, 233-465 s a job on the
+  shared cores (~990 worker-s a cell); delay chains 2-9 s a job.
+
+Cost model from these: ~60 worker-s per combinational cell, ~600-1000 per clocked cell (3
+corners). A 35-cell library with 6 clocked cells: ~1800 + ~6000 worker-s, ~65 min of two
+cores for characterization alone; the clocked cells are what must get cheaper (see "Next cuts").
