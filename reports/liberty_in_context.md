@@ -28,8 +28,8 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.2 | 20 | 145.3 | 143.4 | 143.3 | -1.4 | -1.3 | -0.1 |
 | typ | flintmux_tbuf_1 | inv_1 | cell_rise | 24.5 | 20 | 190.5 | 186.7 | 186.4 | -2.1 | -2.0 | -0.2 |
 | typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.4 | 20 | 141.7 | 141.2 | 141.1 | -0.5 | -0.4 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 16.6 | 20 | 185.0 | 183.5 | 183.4 | -0.8 | -0.8 | -0.0 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 19.8 | 80 | 184.6 | 182.3 | 182.1 | -1.3 | -1.3 | -0.1 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 16.6 | 20 | 185.0 | 183.4 | 183.4 | -0.8 | -0.8 | -0.0 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 19.8 | 80 | 184.6 | 182.2 | 182.1 | -1.3 | -1.3 | -0.1 |
 | typ | flintmux_tbuf_4 | inv_1 | cell_rise | 25.2 | 80 | 226.5 | 221.3 | 221.1 | -2.4 | -2.3 | -0.1 |
 | typ | flintmux_tbuf_4 | inv_4 | cell_fall | 13.7 | 80 | 180.4 | 179.8 | 179.5 | -0.5 | -0.3 | -0.2 |
 | typ | flintmux_tbuf_4 | inv_4 | cell_rise | 16.9 | 80 | 219.5 | 217.7 | 217.6 | -0.9 | -0.8 | -0.1 |
@@ -37,18 +37,18 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | flintmux_tbuf_16 | inv_1 | cell_rise | 112.5 | 320 | 282.3 | 270.5 | 269.0 | -4.7 | -4.2 | -0.6 |
 | typ | flintmux_tbuf_16 | inv_4 | cell_fall | 22.0 | 320 | 208.2 | 205.0 | 201.7 | -3.2 | -1.6 | -1.6 |
 | typ | flintmux_tbuf_16 | inv_4 | cell_rise | 28.6 | 320 | 239.3 | 233.7 | 233.6 | -2.4 | -2.3 | -0.0 |
-| typ | flintmux_mux2ti_1 | inv_1 | cell_fall | 19.2 | 20 | 212.4 | 210.8 | 208.7 | -1.7 | -0.8 | -1.0 |
-| typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.3 | 20 | 180.7 | 176.2 | 176.2 | -2.5 | -2.5 | +0.0 |
-| typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.5 | 20 | 209.8 | 209.4 | 206.8 | -1.4 | -0.2 | -1.2 |
-| typ | flintmux_mux2ti_1 | inv_4 | cell_rise | 16.7 | 20 | 174.9 | 173.4 | 173.4 | -0.9 | -0.8 | -0.0 |
+| typ | flintmux_mux2ti_1 | inv_1 | cell_fall | 19.1 | 20 | 174.2 | 173.3 | 172.0 | -1.3 | -0.5 | -0.8 |
+| typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.4 | 20 | 160.1 | 159.5 | 159.3 | -0.5 | -0.4 | -0.1 |
+| typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.4 | 20 | 171.2 | 170.9 | 170.1 | -0.7 | -0.2 | -0.5 |
+| typ | flintmux_mux2ti_1 | inv_4 | cell_rise | 16.5 | 20 | 156.1 | 156.4 | 156.5 | +0.2 | +0.2 | +0.1 |
 | typ | flintmux_mux2tg_1 | inv_1 | cell_fall | 22.8 | 20 | 143.4 | 130.8 | 131.3 | -8.5 | -8.8 | +0.4 |
 | typ | flintmux_mux2tg_1 | inv_1 | cell_rise | 34.7 | 20 | 158.4 | 141.2 | 142.0 | -10.4 | -10.9 | +0.6 |
 | typ | flintmux_mux2tg_1 | inv_4 | cell_fall | 14.2 | 20 | 131.8 | 128.6 | 127.9 | -3.0 | -2.5 | -0.5 |
 | typ | flintmux_mux2tg_1 | inv_4 | cell_rise | 18.4 | 20 | 140.1 | 134.9 | 134.9 | -3.7 | -3.7 | +0.0 |
-| typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.2 | 80 | 320.9 | 319.2 | 318.9 | -0.6 | -0.5 | -0.1 |
-| typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.2 | 80 | 252.3 | 247.8 | 247.6 | -1.9 | -1.8 | -0.1 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.5 | 80 | 318.0 | 317.5 | 317.0 | -0.3 | -0.2 | -0.2 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.6 | 80 | 246.4 | 245.0 | 244.7 | -0.7 | -0.6 | -0.1 |
+| typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.1 | 80 | 287.0 | 286.1 | 284.7 | -0.8 | -0.3 | -0.5 |
+| typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.5 | 80 | 239.3 | 238.5 | 238.1 | -0.5 | -0.3 | -0.2 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.4 | 80 | 284.0 | 283.7 | 282.7 | -0.5 | -0.1 | -0.3 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.2 | 235.3 | 235.2 | +0.0 | +0.1 | -0.0 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_rise | 22.1 | 20 | 85.5 | 83.7 | 72.1 | -15.6 | -2.0 | -13.9 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_fall | 29.4 | 20 | 70.9 | 65.8 | 52.4 | -26.1 | -7.3 | -20.3 |
 | typ | sg13g2_einvn_2 | inv_4 | cell_rise | 14.5 | 20 | 81.7 | 81.5 | 69.8 | -14.5 | -0.3 | -14.3 |
@@ -70,7 +70,7 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | sg13g2_mux2_1 | inv_4 | cell_fall | 13.0 | 20 | 161.8 | 161.5 | 158.0 | -2.3 | -0.2 | -2.2 |
 | typ | sg13g2_mux2_1 | inv_4 | cell_rise | 16.1 | 20 | 135.7 | 134.4 | 135.6 | -0.1 | -1.0 | +0.9 |
 
-- ours: error -10.4 % .. -0.3 %
+- ours: error -10.4 % .. +0.2 %
 - kit: error -26.1 % .. +2.8 %
 - x16 cells: worst |error| 7.6 % (goal <= 5 %)
 - x16 cells, split: waveform shape -7.3 .. -1.6 %, table interpolation -1.6 .. -0.0 %
@@ -85,4 +85,4 @@ waveform replayed as an ideal source 202.5 ps): the rest is the cell's own feedb
 pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to
 the index slews). The kit's own x8/x16 cells show the same pattern on this bench.
 
-Bench wall time: 391 s.
+Bench wall time: 171 s.
