@@ -25,7 +25,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -36,6 +35,7 @@ import numpy as np
 from bench import eye
 from flintmux import usable_cpus
 from flintmux.errors import FlowError
+from flintmux.tools import run
 
 ROOT = eye.ROOT
 WORK = eye.BUILD_EYE / "sizing"
@@ -109,12 +109,8 @@ def run_points(cdl_path: Path, subckt: str, points: list[dict[str, float]], corn
     text = text.replace(old, "\n".join(ctl) + "\n")
     deck.write_text(text)
     env = dict(os.environ, PDK=eye.PDK_NAME, PDK_ROOT=str(eye._pdk_root()))
-    try:
-        r = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=wd, env=env,
-                           timeout=120 + 60 * len(points))
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"ngspice sizing run {tag} timed out ({wd})") from None
-    (wd / "ngspice.log").write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    run(["ngspice", "-b", deck.name], cell=tag, step="sizing sweep", log=wd / "ngspice.log", cwd=wd,
+        env=env, timeout=120 + 60 * len(points))
     out = []
     for i, p in enumerate(points):
         w = wd / f"wave{i}.txt"
