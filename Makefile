@@ -71,7 +71,7 @@ unmet: setup
 	@$(PY) -m flintmux.verify.unmet --measure
 
 check: setup
-	@$(PY) -m pytest -p no:cacheprovider tests
+	@$(PY) -m pytest -p no:cacheprovider --durations=10 tests
 
 test: check
 

@@ -245,10 +245,32 @@ characterization in the background at the beginning of the run (log
 mostly single-process checks leave idle; the Liberty tests wait for it.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
-(within 7.3 ps of a 5 ps-step run). Datasheets are generated from the
+(within 7.3 ps of a 5 ps-step run); the search predicts the limit from the
+measured clock-to-output pushout of each trial (its log is close to linear in
+the offset), ~6 transients a point. Datasheets are generated from the
 Verilog description, the hand CDL, the Liberty and the LEF: `python -m flintmux.views.datasheet`;
 each links a KLayout picture of the layout (kit layer colours) that `make` renders
 into `build/datasheets/` (`python -m flintmux.views.datasheet --pictures`; not committed).
+
+Conventions follow the kit's `sg13g2_stdcell_*.lib`: `cell_footprint` is the
+cell name without prefix and drive (`tinv`, `tbuf`, `mux2ti`, `mux2tg`,
+`sermux`), so the resizer swaps drives within a family and never between the
+two mux styles; inputs carry `capacitance` and `rise_/fall_capacitance` (with
+ranges); the tri-state outputs' capacitance while disabled is measured but not
+written (STA adds it to the load, and our load axis is the external load; the
+kit shifts its axis by it instead); `max_capacitance` is the top of the load
+axis, 0.3 pF x drive as in the kit. Each datasheet says where each limit comes from.
+
+Regenerating after a cell change (e.g. on main after merging a redesign):
+
+    python -m flintmux.char                  # every cell, 3 corners, into build/views
+    python -m flintmux.char.compare          # build/views against the committed set
+    python -m flintmux.char --commit         # write the committed .lib files, then commit
+
+`flintmux.char.compare` matches every value by its place and reports the worst
+ones; tolerances (stated in its docstring): delays/transitions 1 % or 1 ps,
+setup/hold 5 ps, energies 3 %, leakage and capacitances 2 %. Exit 1 if any
+value is outside.
 
 ## Reports
 
@@ -259,7 +281,10 @@ sg13g2_dlygate4sd1/2/3 (`bench/delay_sizing.py` schematic sweep, `bench/delay_vs
 thesis flip-flop bench (Table 4.4 shape), the PRBS7 eye bench, the routed block,
 the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md)
 and its wiring budget (`python -m bench.sermux_wiring`, reports/sermux_wiring.md: which extracted
-nets' capacitance costs the rate, and the rate at every wiring capacitor scaled x0.5 / x0.4 / x0).
+nets' capacitance costs the rate, and the rate at every wiring capacitor scaled x0.5 / x0.4 / x0),
+the Liberty in context (`python -m bench.in_context`, reports/liberty_in_context.md: cells
+behind a real kit inverter against their Liberty at the pin slew it produces, ours and the
+kit's), and where the characterization time goes (reports/char_speed.md).
 `make check` runs the eye bench on each serialiser at the rate its datasheet claims
 (cells/<name>/eye_claim.toml), typ and slow, beside the kit-built `kitref_sermux_ebufn`,
 and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py).
