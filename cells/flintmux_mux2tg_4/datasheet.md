@@ -25,6 +25,12 @@
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
+## Limits (Liberty, typ)
+
+- cell_footprint "mux2tg": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on X: 1200 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_mux2_2: 600 fF); no table value is extrapolated. min_capacitance: the first load point.
+
 ## Physical
 
 - Size 6.72 x 3.78 um = 25.40 um2 (14 CoreSites), row cell on CoreSite, taps in the rails.
@@ -59,7 +65,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
 
-Delay = mean of A0 -> X rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A0 -> X rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|

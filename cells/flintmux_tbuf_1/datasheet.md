@@ -20,6 +20,12 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
+## Limits (Liberty, typ)
+
+- cell_footprint "tbuf": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 300 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_ebufn_2: 600 fF); no table value is extrapolated. min_capacitance: the first load point.
+
 ## Physical
 
 - Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
@@ -54,11 +60,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | 141.6 | 2313 | 1.15 |
-| sg13g2_ebufn_2 | 18.14 | 111.0 | 2014 | 1.00 |
-| sg13g2_ebufn_4 | 27.22 | 119.6 | 3254 | 1.62 |
-| sg13g2_ebufn_8 | 45.36 | 111.1 | 5039 | 2.50 |
+| flintmux_tbuf_1 | 16.33 | 141.6 | 2313 | 1.01 |
+| sg13g2_ebufn_2 | 18.14 | 126.3 | 2291 | 1.00 |
+| sg13g2_ebufn_4 | 27.22 | 135.2 | 3679 | 1.61 |
+| sg13g2_ebufn_8 | 45.36 | 126.6 | 5741 | 2.51 |

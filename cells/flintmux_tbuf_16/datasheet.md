@@ -15,16 +15,22 @@ Tri-state buffer, low-active enable TE_B, drive 16.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 26.23 / 24.99 |
-| TE_B | input | 23.19 / 22.26 |
+| A | input | 17.11 / 16.47 |
+| TE_B | input | 18.26 / 17.43 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
+## Limits (Liberty, typ)
+
+- cell_footprint "tbuf": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 4800 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_ebufn_8: 2400 fF); no table value is extrapolated. min_capacitance: the first load point.
+
 ## Physical
 
-- Size 22.08 x 3.78 um = 83.46 um2 (46 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (37 gate fingers, total W 30.71 um), 4 sg13_lv_pmos (37 gate fingers, total W 43.29 um).
-- Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 10.08 x 3.78 um = 38.10 um2 (21 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 8 sg13_lv_nmos (18 gate fingers, total W 15.48 um), 8 sg13_lv_pmos (18 gate fingers, total W 21.60 um).
+- Drawn by `flintmux.layout.generators.tbufnn.tbufnn` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_tbuf_16](../../build/datasheets/flintmux_tbuf_16.png)
@@ -35,13 +41,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 102.9 / 112.1 | 30.0 / 26.8 | 151.8 / 164.1 |
-| TE_B -> Y | three_state_enable | 29.6 / 72.8 | 20.5 / 53.6 | 40.1 / 104.5 |
-| TE_B -> Y | three_state_disable | 45.9 / 6.9 | 26.4 / 40.5 | 64.4 / 11.8 |
+| A -> Y | combinational | 96.6 / 111.8 | 24.3 / 27.9 | 146.5 / 167.7 |
+| TE_B -> Y | three_state_enable | 133.5 / 119.1 | 25.9 / 29.9 | 202.7 / 179.2 |
+| TE_B -> Y | three_state_disable | 49.2 / 87.4 | 28.7 / 34.4 | 66.3 / 123.8 |
 
 ## Power
 
-- Leakage (mean over input states): 1406.0 pW typ, 6380.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 732.1 pW typ, 4173.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -49,16 +55,16 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 83.46 | A -> Y | 102.9 / 112.1 | 26.23 |
+| flintmux_tbuf_16 | 38.10 | A -> Y | 96.6 / 111.8 | 17.11 |
 | sg13g2_ebufn_8 | 45.36 | A -> Z | 82.8 / 87.7 | 5.77 |
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 83.46 | 189.4 | 15806 | 1.82 |
-| sg13g2_ebufn_2 | 18.14 | 489.5 | 8882 | 1.02 |
-| sg13g2_ebufn_4 | 27.22 | 319.4 | 8693 | 1.00 |
-| sg13g2_ebufn_8 | 45.36 | 215.0 | 9752 | 1.12 |
+| flintmux_tbuf_16 | 38.10 | 177.5 | 6762 | 0.75 |
+| sg13g2_ebufn_2 | 18.14 | 503.6 | 9137 | 1.01 |
+| sg13g2_ebufn_4 | 27.22 | 333.4 | 9073 | 1.00 |
+| sg13g2_ebufn_8 | 45.36 | 230.5 | 10455 | 1.15 |

@@ -20,6 +20,12 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
+## Limits (Liberty, typ)
+
+- cell_footprint "tinv": the cell name without prefix and drive, the kit's rule (sg13g2_mux2_1/_2 share "mux2"); the resizer swaps only among drives of one family, never between our mux styles (tg inputs are diffusions, ti inputs gates).
+- max_transition 2.5074 ns on every input: the top of the slew axis, the kit's value (sg13g2_stdcell max_transition 2.5074 ns).
+- max_capacitance on Y: 4800 fF = the top of the characterized load axis, 0.3 pF x drive as in the kit (kit sg13g2_einvn_8: 2400 fF); no table value is extrapolated. min_capacitance: the first load point.
+
 ## Physical
 
 - Size 14.88 x 3.78 um = 56.25 um2 (31 CoreSites), row cell on CoreSite, taps in the rails.
@@ -54,11 +60,11 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
 
-Delay = mean of A -> Y rise and fall. Ratio = area x delay / the best kit cell of the family.
+Delay = mean of A -> Y rise and fall, each table read at the load plus the driving pin's own capacitance, as OpenSTA reads it. Ratio = area x delay / the best kit cell of the family.
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 56.25 | 131.8 | 7412 | 1.27 |
-| sg13g2_einvn_2 | 16.33 | 452.0 | 7381 | 1.27 |
-| sg13g2_einvn_4 | 23.59 | 253.3 | 5976 | 1.03 |
-| sg13g2_einvn_8 | 39.92 | 145.7 | 5816 | 1.00 |
+| flintmux_tinv_16 | 56.25 | 131.8 | 7412 | 1.17 |
+| sg13g2_einvn_2 | 16.33 | 466.3 | 7614 | 1.21 |
+| sg13g2_einvn_4 | 23.59 | 267.5 | 6310 | 1.00 |
+| sg13g2_einvn_8 | 39.92 | 163.5 | 6526 | 1.03 |
