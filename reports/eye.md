@@ -215,15 +215,16 @@ sermux_2 opens to 3 Gb/s (0.70 UI, DDJ 74.7 ps) where sermux_1 (0.61 UI) and the
 So x1 wins at 10 fF (6 against 5 Gb/s typ) and x2 from about 40 fF; `make check` checks the 40 fF /
 4 Gb/s typ pair (x2 wider eye, smaller DDJ).
 
-**Cost** (last table): area 107 / 112 um2 against 85 (kitref_sermux) and 103 um2 (kitref_sermux_ebufn);
-energy 58.3 / 60.5 fJ/bit at 4 Gb/s typ against 41.9 / 47.7 (the kit references are schematic netlists, so
-their wiring is not in that figure; extraction added about 40 % to the kit serialiser's current in
-reports/thesis_detff.md). The CK pin is the largest cost: 73 fF against 10 fF (kit Liberty figures read
-6-34 % below a charge measurement, FLOW_NOTES), from the two per-latch clock inverters, the splitter and
-the CK net's wiring along the row; the sizing sweep shows one-finger latch clock inverters and one splitter
-transmission gate lower it and the DDJ (reports/sermux_sizing.md, section 2: 5 Gb/s typ DDJ 38 -> 27 ps),
-found after the characterization of these sizes: the next sizing step. Area x CK->Y (Liberty, 10 fF, typ,
-mean of the rising/falling-edge arcs) is about 107 um2 x 153 ps for sermux_1.
+**Cost** (last table): area 147 / 152 um2 (107 / 112 before the CK input buffer) against 85
+(kitref_sermux) and 103 um2 (kitref_sermux_ebufn); energy 160.8 / 163.6 fJ/bit at 4 Gb/s typ (58.3 / 60.5
+before the buffer) against 41.9 / 47.7 (the kit references are schematic netlists, so their wiring is not
+in that figure; extraction added about 40 % to the kit serialiser's current in reports/thesis_detff.md).
+The buffer's 6 + 12 fingers and the internal clock wire switch on every CK edge: the rate step is bought
+with about 2.7 x the energy per bit; a 4 / 8-finger buffer costs less and may keep the x1 typ step
+(0.73 UI at 6 Gb/s typ on a sizing point, reports/sermux_sizing.md, section 3; not measured for x2).
+The CK pin carries only the buffer's first inverter now
+(CK_PIN_CAP fF in the typ Liberty, 73 fF before; the kit reference 10 fF). Area x CK->Y (Liberty, 10 fF,
+typ, mean of the rising/falling-edge arcs) is about 147 um2 x CKQ_PS ps for sermux_1.
 
 ## Why not 8 / 5 Gb/s, and what would get there
 
