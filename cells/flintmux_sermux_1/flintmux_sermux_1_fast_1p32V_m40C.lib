@@ -56,39 +56,39 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 107.0496;
+    area : 146.9664;
     cell_footprint : "sermux";
-    cell_leakage_power : 1768;
+    cell_leakage_power : 3674;
     leakage_power () {
-      value : 2208;
+      value : 4262;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1522;
+      value : 3326;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2096;
+      value : 4150;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1621;
+      value : 3226;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 2108;
+      value : 4162;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1307;
+      value : 3215;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 1937;
+      value : 3992;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 1346;
+      value : 3056;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07042, 0.07822, 0.09953, 0.1456, 0.2436, 0.4057", \
-            "0.1017, 0.1095, 0.1308, 0.1769, 0.2754, 0.438", \
-            "0.1613, 0.1716, 0.1968, 0.2445, 0.3434, 0.5064", \
-            "0.2653, 0.2797, 0.3171, 0.3767, 0.477, 0.6393", \
-            "0.3424, 0.3589, 0.4041, 0.4783, 0.5875, 0.7516" \
+            "0.1291, 0.137, 0.1585, 0.2048, 0.3031, 0.4663", \
+            "0.1586, 0.1666, 0.1882, 0.2346, 0.3337, 0.4978", \
+            "0.209, 0.217, 0.2386, 0.2852, 0.3843, 0.5497", \
+            "0.3076, 0.3156, 0.3373, 0.3838, 0.4828, 0.6464", \
+            "0.3857, 0.3938, 0.4155, 0.462, 0.5609, 0.725" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01838, 0.02451, 0.04625, 0.1068, 0.248, 0.4854", \
-            "0.0191, 0.02521, 0.04683, 0.1071, 0.2482, 0.4858", \
-            "0.0314, 0.03751, 0.05607, 0.1115, 0.2496, 0.486", \
-            "0.0585, 0.06679, 0.08922, 0.1343, 0.2584, 0.4901", \
-            "0.08146, 0.09103, 0.1187, 0.1667, 0.2779, 0.4999" \
+            "0.01967, 0.02574, 0.0472, 0.1072, 0.2481, 0.4855", \
+            "0.0197, 0.02579, 0.04729, 0.1074, 0.2484, 0.4858", \
+            "0.01978, 0.0259, 0.04736, 0.1074, 0.2484, 0.4856", \
+            "0.02023, 0.02627, 0.04767, 0.1075, 0.2485, 0.4856", \
+            "0.02065, 0.02666, 0.04781, 0.1076, 0.2484, 0.4859" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07993, 0.0873, 0.106, 0.1414, 0.2097, 0.3191", \
-            "0.1096, 0.117, 0.1358, 0.1715, 0.2408, 0.3518", \
-            "0.1557, 0.163, 0.1815, 0.2167, 0.2843, 0.3957", \
-            "0.2299, 0.2375, 0.2569, 0.2929, 0.3622, 0.4735", \
-            "0.2771, 0.2854, 0.3061, 0.3434, 0.4141, 0.528" \
+            "0.1287, 0.1361, 0.1549, 0.1904, 0.259, 0.3698", \
+            "0.1585, 0.1659, 0.1847, 0.2204, 0.2897, 0.4008", \
+            "0.2091, 0.2165, 0.2353, 0.271, 0.3403, 0.453", \
+            "0.3065, 0.3139, 0.3327, 0.3684, 0.4376, 0.5488", \
+            "0.3825, 0.3898, 0.4086, 0.4444, 0.5136, 0.6248" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01923, 0.0241, 0.03944, 0.07759, 0.1657, 0.3167", \
-            "0.01924, 0.02419, 0.03965, 0.07782, 0.166, 0.3171", \
-            "0.01925, 0.02407, 0.03914, 0.0766, 0.1643, 0.3162", \
-            "0.02227, 0.02696, 0.04166, 0.07899, 0.1666, 0.3167", \
-            "0.02679, 0.03137, 0.04555, 0.08198, 0.1705, 0.3234" \
+            "0.01909, 0.02397, 0.03937, 0.07768, 0.1657, 0.3166", \
+            "0.01908, 0.02396, 0.03939, 0.07778, 0.1661, 0.3168", \
+            "0.01909, 0.02396, 0.03941, 0.07783, 0.1658, 0.3171", \
+            "0.01914, 0.02407, 0.03945, 0.07791, 0.1659, 0.3171", \
+            "0.01907, 0.02399, 0.03953, 0.07803, 0.166, 0.317" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08214, 0.08985, 0.1108, 0.1566, 0.2547, 0.417", \
-            "0.1129, 0.1206, 0.1417, 0.1878, 0.2866, 0.4503", \
-            "0.1636, 0.1714, 0.1924, 0.2378, 0.3358, 0.4996", \
-            "0.2512, 0.2597, 0.2816, 0.3279, 0.4265, 0.5894", \
-            "0.3173, 0.3266, 0.35, 0.3971, 0.4969, 0.6614" \
+            "0.1298, 0.1375, 0.1585, 0.2043, 0.3025, 0.4657", \
+            "0.1586, 0.1663, 0.1875, 0.2335, 0.3328, 0.4961", \
+            "0.2058, 0.2135, 0.2346, 0.2807, 0.3801, 0.5464", \
+            "0.2861, 0.2939, 0.3149, 0.3609, 0.4601, 0.6251", \
+            "0.3392, 0.3469, 0.368, 0.414, 0.5129, 0.6773" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01852, 0.02462, 0.04628, 0.1067, 0.2479, 0.4855", \
-            "0.01864, 0.02481, 0.04651, 0.107, 0.2483, 0.4858", \
-            "0.01918, 0.02521, 0.04642, 0.106, 0.2475, 0.4859", \
-            "0.02272, 0.02867, 0.049, 0.1079, 0.2483, 0.4848", \
-            "0.02699, 0.03305, 0.05249, 0.1102, 0.2512, 0.4883" \
+            "0.01831, 0.02443, 0.04615, 0.1067, 0.248, 0.4855", \
+            "0.0183, 0.02448, 0.04616, 0.1067, 0.2481, 0.4856", \
+            "0.01834, 0.02445, 0.04618, 0.1067, 0.2482, 0.4856", \
+            "0.01834, 0.02449, 0.04619, 0.1067, 0.2482, 0.4858", \
+            "0.0183, 0.02449, 0.04622, 0.1068, 0.2481, 0.4856" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07696, 0.08434, 0.1031, 0.1385, 0.2067, 0.3166", \
-            "0.1074, 0.1147, 0.1334, 0.1689, 0.2375, 0.3479", \
-            "0.1671, 0.1762, 0.1985, 0.2369, 0.3072, 0.4179", \
-            "0.2685, 0.2809, 0.3125, 0.3625, 0.4381, 0.5497", \
-            "0.3415, 0.3554, 0.393, 0.4546, 0.5411, 0.6568" \
+            "0.1336, 0.141, 0.1599, 0.1955, 0.2639, 0.3747", \
+            "0.1623, 0.1698, 0.1888, 0.2245, 0.2937, 0.4049", \
+            "0.2094, 0.2169, 0.2359, 0.2717, 0.3413, 0.4546", \
+            "0.2904, 0.2979, 0.3169, 0.3528, 0.422, 0.5344", \
+            "0.3446, 0.3521, 0.3712, 0.4071, 0.4762, 0.5881" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.019, 0.02386, 0.03919, 0.07745, 0.1656, 0.3167", \
-            "0.01922, 0.02419, 0.03952, 0.07782, 0.166, 0.3171", \
-            "0.03075, 0.03552, 0.04935, 0.08433, 0.1689, 0.3177", \
-            "0.05649, 0.06274, 0.07947, 0.1104, 0.1839, 0.3261", \
-            "0.07966, 0.08644, 0.1064, 0.141, 0.2086, 0.3414" \
+            "0.01983, 0.02464, 0.03983, 0.07787, 0.1658, 0.3167", \
+            "0.01984, 0.0247, 0.03989, 0.07808, 0.166, 0.317", \
+            "0.0199, 0.02477, 0.03998, 0.0781, 0.1659, 0.3172", \
+            "0.02015, 0.02503, 0.04022, 0.07828, 0.166, 0.3171", \
+            "0.02045, 0.02529, 0.04045, 0.07836, 0.1663, 0.3172" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04849, 0.04856, 0.04911, 0.0498, 0.04955, 0.05019", \
-            "0.04793, 0.04798, 0.04841, 0.0491, 0.05042, 0.04918", \
-            "0.06174, 0.06157, 0.06163, 0.06205, 0.0624, 0.06372", \
-            "0.1334, 0.1327, 0.1319, 0.1318, 0.132, 0.1322", \
-            "0.2358, 0.2348, 0.2332, 0.2325, 0.2324, 0.2325" \
+            "0.1766, 0.1766, 0.1771, 0.1777, 0.1782, 0.1778", \
+            "0.1746, 0.1747, 0.175, 0.1756, 0.1768, 0.18", \
+            "0.1872, 0.1873, 0.1878, 0.1884, 0.1892, 0.1887", \
+            "0.2629, 0.263, 0.2634, 0.2641, 0.265, 0.266", \
+            "0.3732, 0.3733, 0.3736, 0.3743, 0.3748, 0.3761" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05811, 0.05819, 0.05876, 0.0594, 0.059, 0.05929", \
-            "0.05753, 0.05756, 0.05808, 0.05875, 0.06011, 0.05857", \
-            "0.07131, 0.07104, 0.07112, 0.07158, 0.07194, 0.07311", \
-            "0.1427, 0.142, 0.141, 0.1409, 0.1411, 0.1415", \
-            "0.2451, 0.244, 0.2422, 0.2413, 0.2412, 0.2414" \
+            "0.1803, 0.1804, 0.1809, 0.1815, 0.1819, 0.1813", \
+            "0.1783, 0.1784, 0.1789, 0.1795, 0.1805, 0.1833", \
+            "0.1911, 0.1911, 0.1917, 0.1922, 0.1929, 0.1917", \
+            "0.2666, 0.2667, 0.2672, 0.2678, 0.2686, 0.2693", \
+            "0.3768, 0.3769, 0.3773, 0.378, 0.3785, 0.3788" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006088;
-      rise_capacitance : 0.006088;
-      rise_capacitance_range (0.006088, 0.006088);
-      fall_capacitance : 0.006089;
-      fall_capacitance_range (0.006088, 0.006089);
+      capacitance : 0.006093;
+      rise_capacitance : 0.006092;
+      rise_capacitance_range (0.006092, 0.006092);
+      fall_capacitance : 0.006093;
+      fall_capacitance_range (0.006093, 0.006093);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1278, 0.2142, 0.306", \
-            "0.2112, 0.296, 0.386", \
-            "0.3181, 0.3962, 0.482" \
+            "0.07565, 0.00262, -0.07825", \
+            "0.1614, 0.0884, 0.006178", \
+            "0.2687, 0.1942, 0.112" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1066, 0.06977, 0.06125", \
-            "0.1864, 0.1469, 0.1405", \
-            "0.2756, 0.2268, 0.2204" \
+            "0.05239, -0.03098, -0.1289", \
+            "0.1343, 0.05096, -0.04878", \
+            "0.2242, 0.1389, 0.03761" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07871, -0.1682, -0.2142", \
-            "-0.1585, -0.2496, -0.2934", \
-            "-0.2575, -0.3466, -0.3893" \
+            "-0.03873, 0.02403, 0.09912", \
+            "-0.1224, -0.06092, 0.01617", \
+            "-0.2244, -0.1629, -0.08702" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05645, -0.03336, -0.002005", \
-            "-0.1376, -0.1111, -0.08266", \
-            "-0.2172, -0.1823, -0.1614" \
+            "-0.0106, 0.06334, 0.1581", \
+            "-0.09078, -0.01413, 0.07889", \
+            "-0.1715, -0.0978, -0.002789" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006087;
-      rise_capacitance : 0.006087;
-      rise_capacitance_range (0.006087, 0.006087);
-      fall_capacitance : 0.006087;
-      fall_capacitance_range (0.006087, 0.006087);
+      capacitance : 0.006092;
+      rise_capacitance : 0.006092;
+      rise_capacitance_range (0.006092, 0.006092);
+      fall_capacitance : 0.006092;
+      fall_capacitance_range (0.006092, 0.006092);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1098, 0.07929, 0.07253", \
-            "0.1947, 0.1602, 0.1592", \
-            "0.3027, 0.2601, 0.2611" \
+            "0.05416, -0.0246, -0.1041", \
+            "0.1371, 0.05833, -0.02113", \
+            "0.2436, 0.1634, 0.08229" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1163, 0.2, 0.3039", \
-            "0.1985, 0.2797, 0.3814", \
-            "0.2873, 0.3634, 0.4609" \
+            "0.05791, -0.008618, -0.06989", \
+            "0.1407, 0.0727, 0.009987", \
+            "0.2287, 0.1595, 0.09544" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.06153, -0.0466, -0.03213", \
-            "-0.148, -0.13, -0.1225", \
-            "-0.2487, -0.2238, -0.2232" \
+            "-0.01183, 0.05855, 0.1334", \
+            "-0.09371, -0.02334, 0.05036", \
+            "-0.1952, -0.1263, -0.05032" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07971, -0.1607, -0.1957", \
-            "-0.1577, -0.2407, -0.2721", \
-            "-0.2402, -0.3204, -0.3489" \
+            "-0.03141, 0.0283, 0.08732", \
+            "-0.1137, -0.05177, 0.009254", \
+            "-0.1961, -0.1342, -0.07427" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.07467;
-      rise_capacitance : 0.07474;
-      rise_capacitance_range (0.0712, 0.07782);
-      fall_capacitance : 0.0746;
-      fall_capacitance_range (0.0714, 0.07778);
+      capacitance : 0.0273;
+      rise_capacitance : 0.0273;
+      rise_capacitance_range (0.0273, 0.0273);
+      fall_capacitance : 0.0273;
+      fall_capacitance_range (0.0273, 0.0273);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

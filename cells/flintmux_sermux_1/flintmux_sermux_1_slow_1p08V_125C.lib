@@ -56,39 +56,39 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 107.0496;
+    area : 146.9664;
     cell_footprint : "sermux";
-    cell_leakage_power : 5588;
+    cell_leakage_power : 10360;
     leakage_power () {
-      value : 4339;
+      value : 10380;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 5782;
+      value : 9292;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 5127;
+      value : 11160;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 6439;
+      value : 9943;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 4989;
+      value : 11030;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 6565;
+      value : 10080;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 5008;
+      value : 11050;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 6453;
+      value : 9960;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1721, 0.1905, 0.2403, 0.3515, 0.5924, 0.9949", \
-            "0.2035, 0.2216, 0.2715, 0.3828, 0.6236, 1.024", \
-            "0.3099, 0.3282, 0.3782, 0.4897, 0.7317, 1.133", \
-            "0.5639, 0.5935, 0.6602, 0.7778, 1.02, 1.421", \
-            "0.7513, 0.7898, 0.8781, 1.012, 1.254, 1.654" \
+            "0.3136, 0.3329, 0.3832, 0.4949, 0.7361, 1.139", \
+            "0.3493, 0.3679, 0.4184, 0.5308, 0.7728, 1.174", \
+            "0.4418, 0.4604, 0.511, 0.6235, 0.866, 1.267", \
+            "0.6463, 0.665, 0.7156, 0.8281, 1.071, 1.472", \
+            "0.8061, 0.8248, 0.8755, 0.988, 1.231, 1.632" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04228, 0.05641, 0.1086, 0.2559, 0.5978, 1.171", \
-            "0.04278, 0.05681, 0.109, 0.2565, 0.5982, 1.17", \
-            "0.046, 0.05937, 0.1104, 0.2568, 0.5983, 1.171", \
-            "0.09331, 0.1067, 0.1459, 0.2723, 0.6037, 1.173", \
-            "0.1368, 0.1542, 0.1961, 0.302, 0.6135, 1.179" \
+            "0.04529, 0.05918, 0.1106, 0.2569, 0.5981, 1.171", \
+            "0.04536, 0.05927, 0.1108, 0.2571, 0.5983, 1.17", \
+            "0.04548, 0.05933, 0.1108, 0.257, 0.5984, 1.171", \
+            "0.04587, 0.05973, 0.1112, 0.2574, 0.5985, 1.171", \
+            "0.04645, 0.06026, 0.1115, 0.2575, 0.5986, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1947, 0.2126, 0.2576, 0.3438, 0.5132, 0.7914", \
-            "0.2288, 0.2467, 0.2918, 0.378, 0.5468, 0.823", \
-            "0.3206, 0.3386, 0.3839, 0.471, 0.6417, 0.9179", \
-            "0.5039, 0.5218, 0.5669, 0.6532, 0.8217, 1.094", \
-            "0.6348, 0.6534, 0.6995, 0.7869, 0.9568, 1.232" \
+            "0.3122, 0.3301, 0.3753, 0.4617, 0.6313, 0.9098", \
+            "0.3472, 0.3651, 0.4105, 0.4977, 0.6681, 0.9442", \
+            "0.4403, 0.4583, 0.5037, 0.5909, 0.7615, 1.038", \
+            "0.6445, 0.6625, 0.7079, 0.795, 0.9659, 1.242", \
+            "0.8016, 0.8196, 0.865, 0.9521, 1.123, 1.399" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04681, 0.05816, 0.0946, 0.1868, 0.4009, 0.7672", \
-            "0.04701, 0.05838, 0.09483, 0.1873, 0.4012, 0.7672", \
-            "0.04676, 0.05833, 0.09498, 0.1874, 0.4012, 0.7674", \
-            "0.04811, 0.05931, 0.09501, 0.1857, 0.396, 0.7625", \
-            "0.05242, 0.06313, 0.0981, 0.1883, 0.3996, 0.7627" \
+            "0.04651, 0.05791, 0.0945, 0.1869, 0.401, 0.7672", \
+            "0.04657, 0.05799, 0.09475, 0.187, 0.4013, 0.7672", \
+            "0.04654, 0.05798, 0.09475, 0.1874, 0.4012, 0.7672", \
+            "0.04662, 0.05804, 0.09475, 0.1873, 0.4012, 0.7673", \
+            "0.0467, 0.0581, 0.09474, 0.1872, 0.4013, 0.7673" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1992, 0.2169, 0.266, 0.3767, 0.6178, 1.02", \
-            "0.2321, 0.2499, 0.2992, 0.41, 0.6513, 1.052", \
-            "0.3324, 0.3504, 0.4, 0.5116, 0.754, 1.155", \
-            "0.5369, 0.5554, 0.6052, 0.7159, 0.9562, 1.356", \
-            "0.6846, 0.7043, 0.7554, 0.8669, 1.108, 1.508" \
+            "0.3131, 0.3307, 0.3799, 0.4906, 0.7317, 1.135", \
+            "0.3469, 0.3648, 0.4142, 0.525, 0.7683, 1.169", \
+            "0.4393, 0.4572, 0.5065, 0.6181, 0.8601, 1.261", \
+            "0.6336, 0.6515, 0.7009, 0.8124, 1.055, 1.456", \
+            "0.774, 0.7919, 0.8413, 0.9527, 1.195, 1.596" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04264, 0.05665, 0.1087, 0.256, 0.5979, 1.171", \
-            "0.04267, 0.05681, 0.1088, 0.2561, 0.5983, 1.171", \
-            "0.04334, 0.0573, 0.1094, 0.2564, 0.5985, 1.171", \
-            "0.04656, 0.05993, 0.1103, 0.2553, 0.5956, 1.169", \
-            "0.05221, 0.06484, 0.1135, 0.2573, 0.5967, 1.167" \
+            "0.04219, 0.05616, 0.1083, 0.2558, 0.5978, 1.17", \
+            "0.04228, 0.05625, 0.1084, 0.256, 0.5981, 1.17", \
+            "0.04228, 0.05623, 0.1084, 0.256, 0.5981, 1.17", \
+            "0.04228, 0.05632, 0.1085, 0.256, 0.598, 1.171", \
+            "0.04231, 0.0563, 0.1085, 0.2561, 0.5981, 1.17" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1878, 0.2058, 0.251, 0.3372, 0.5065, 0.7832", \
-            "0.2185, 0.2365, 0.2818, 0.3678, 0.5367, 0.8128", \
-            "0.3234, 0.3413, 0.3864, 0.4732, 0.6433, 0.9194", \
-            "0.5779, 0.6044, 0.6646, 0.7621, 0.937, 1.214", \
-            "0.7601, 0.7937, 0.8712, 0.9857, 1.166, 1.443" \
+            "0.3252, 0.3433, 0.3889, 0.4753, 0.6447, 0.9224", \
+            "0.3592, 0.3774, 0.4231, 0.5097, 0.6813, 0.9573", \
+            "0.4511, 0.4694, 0.5151, 0.6024, 0.7732, 1.049", \
+            "0.6453, 0.6636, 0.7094, 0.7967, 0.9676, 1.244", \
+            "0.787, 0.8053, 0.8511, 0.9384, 1.109, 1.385" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0464, 0.05772, 0.09407, 0.1863, 0.4009, 0.7673", \
-            "0.0467, 0.05807, 0.09456, 0.1871, 0.4011, 0.7675", \
-            "0.048, 0.05925, 0.0954, 0.1874, 0.4011, 0.7674", \
-            "0.09271, 0.1037, 0.1336, 0.2121, 0.4145, 0.7729", \
-            "0.1344, 0.1482, 0.181, 0.2493, 0.4332, 0.7842" \
+            "0.04819, 0.05943, 0.09558, 0.1874, 0.4012, 0.7673", \
+            "0.04822, 0.05954, 0.09576, 0.1877, 0.4015, 0.7674", \
+            "0.04829, 0.05962, 0.09578, 0.1878, 0.4015, 0.7674", \
+            "0.04858, 0.05986, 0.09613, 0.188, 0.4015, 0.7674", \
+            "0.04894, 0.0602, 0.09634, 0.1882, 0.4017, 0.7674" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0337, 0.03428, 0.03468, 0.03516, 0.03511, 0.03563", \
-            "0.03112, 0.03132, 0.03159, 0.0316, 0.03165, 0.03209", \
-            "0.03094, 0.03107, 0.03138, 0.03177, 0.03218, 0.03238", \
-            "0.0383, 0.03829, 0.03844, 0.0387, 0.03895, 0.03916", \
-            "0.05088, 0.05075, 0.05074, 0.05091, 0.05116, 0.05134" \
+            "0.1025, 0.1153, 0.1157, 0.1161, 0.1166, 0.1171", \
+            "0.113, 0.1132, 0.1136, 0.1138, 0.1148, 0.1148", \
+            "0.1116, 0.1117, 0.112, 0.1124, 0.1121, 0.1123", \
+            "0.1176, 0.1178, 0.1181, 0.1186, 0.1188, 0.119", \
+            "0.1302, 0.1303, 0.1307, 0.1311, 0.1314, 0.1315" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03902, 0.0401, 0.04052, 0.04099, 0.0409, 0.04124", \
-            "0.03681, 0.03708, 0.03748, 0.03744, 0.03735, 0.03772", \
-            "0.03669, 0.03684, 0.03722, 0.03761, 0.03801, 0.03813", \
-            "0.04407, 0.04404, 0.0442, 0.04448, 0.04472, 0.04488", \
-            "0.05663, 0.05647, 0.05643, 0.05661, 0.05686, 0.05703" \
+            "0.1097, 0.1177, 0.1181, 0.1186, 0.119, 0.1194", \
+            "0.1153, 0.1156, 0.1161, 0.1163, 0.1169, 0.117", \
+            "0.114, 0.1141, 0.1145, 0.1149, 0.1146, 0.1146", \
+            "0.12, 0.1202, 0.1206, 0.121, 0.1212, 0.1214", \
+            "0.1326, 0.1327, 0.1332, 0.1335, 0.1338, 0.1339" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005691;
-      rise_capacitance : 0.00569;
-      rise_capacitance_range (0.00569, 0.00569);
-      fall_capacitance : 0.005691;
-      fall_capacitance_range (0.005691, 0.005691);
+      capacitance : 0.005695;
+      rise_capacitance : 0.005695;
+      rise_capacitance_range (0.005695, 0.005695);
+      fall_capacitance : 0.005695;
+      fall_capacitance_range (0.005695, 0.005695);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3123, 0.4025, 0.6552", \
-            "0.4446, 0.5348, 0.786", \
-            "0.6652, 0.7528, 0.9965" \
+            "0.1983, 0.06926, -0.106", \
+            "0.3331, 0.2028, 0.02957", \
+            "0.5562, 0.4279, 0.2516" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2556, 0.1747, 0.1233", \
-            "0.387, 0.3047, 0.2581", \
-            "0.6015, 0.5116, 0.4618" \
+            "0.1363, -0.001668, -0.2106", \
+            "0.2708, 0.1316, -0.07739", \
+            "0.4887, 0.3479, 0.1371" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1605, -0.3024, -0.508", \
-            "-0.2921, -0.434, -0.6377", \
-            "-0.5036, -0.6427, -0.8443" \
+            "-0.08832, 0.0219, 0.1773", \
+            "-0.2199, -0.1119, 0.04352", \
+            "-0.4416, -0.3316, -0.1762" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1243, -0.07675, -0.01762", \
-            "-0.2552, -0.2088, -0.1537", \
-            "-0.4569, -0.4052, -0.3595" \
+            "-0.01352, 0.1047, 0.2996", \
+            "-0.1484, -0.02649, 0.1658", \
+            "-0.353, -0.2328, -0.04197" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00569;
-      rise_capacitance : 0.005689;
-      rise_capacitance_range (0.005689, 0.005689);
-      fall_capacitance : 0.00569;
-      fall_capacitance_range (0.00569, 0.00569);
+      capacitance : 0.005694;
+      rise_capacitance : 0.005694;
+      rise_capacitance_range (0.005694, 0.005694);
+      fall_capacitance : 0.005694;
+      fall_capacitance_range (0.005694, 0.005695);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2708, 0.1936, 0.1487", \
-            "0.4043, 0.326, 0.2862", \
-            "0.6267, 0.5444, 0.5013" \
+            "0.1395, 0.006344, -0.1895", \
+            "0.2725, 0.1394, -0.05645", \
+            "0.493, 0.3582, 0.1608" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2693, 0.3741, 0.6019", \
-            "0.4031, 0.5066, 0.7328", \
-            "0.6241, 0.7204, 0.9406" \
+            "0.1522, 0.02792, -0.1309", \
+            "0.2849, 0.1606, 0.0006499", \
+            "0.5027, 0.3769, 0.2155" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1295, -0.08865, -0.05027", \
-            "-0.2606, -0.224, -0.1945", \
-            "-0.4778, -0.4354, -0.4173" \
+            "-0.01275, 0.1034, 0.283", \
+            "-0.1466, -0.02758, 0.1506", \
+            "-0.3597, -0.242, -0.06383" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1673, -0.2977, -0.4859", \
-            "-0.2994, -0.4297, -0.6154", \
-            "-0.5083, -0.6347, -0.8183" \
+            "-0.07487, 0.03467, 0.1852", \
+            "-0.2096, -0.09655, 0.05266", \
+            "-0.4195, -0.3044, -0.1552" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.0726;
-      rise_capacitance : 0.07309;
-      rise_capacitance_range (0.07126, 0.07491);
-      fall_capacitance : 0.07212;
-      fall_capacitance_range (0.06936, 0.07487);
+      capacitance : 0.02492;
+      rise_capacitance : 0.02492;
+      rise_capacitance_range (0.02492, 0.02492);
+      fall_capacitance : 0.02492;
+      fall_capacitance_range (0.02492, 0.02492);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

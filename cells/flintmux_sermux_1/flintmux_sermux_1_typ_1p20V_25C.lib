@@ -56,39 +56,39 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 107.0496;
+    area : 146.9664;
     cell_footprint : "sermux";
-    cell_leakage_power : 969.5;
+    cell_leakage_power : 1945;
     leakage_power () {
-      value : 923.2;
+      value : 2020;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 919.6;
+      value : 1777;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 991.5;
+      value : 2088;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1044;
+      value : 1862;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 1008;
+      value : 2105;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 956;
+      value : 1846;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 955.1;
+      value : 2052;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 959;
+      value : 1809;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1067, 0.1182, 0.1501, 0.2215, 0.3756, 0.6314", \
-            "0.1393, 0.1508, 0.1827, 0.2542, 0.4087, 0.6649", \
-            "0.2266, 0.2402, 0.2743, 0.3462, 0.5011, 0.7575", \
-            "0.3913, 0.4128, 0.4634, 0.544, 0.6987, 0.9551", \
-            "0.5105, 0.5366, 0.6017, 0.6997, 0.8573, 1.112" \
+            "0.1963, 0.2081, 0.2404, 0.312, 0.4664, 0.7233", \
+            "0.2301, 0.2419, 0.2742, 0.346, 0.5004, 0.7568", \
+            "0.301, 0.3129, 0.3453, 0.4173, 0.5735, 0.8296", \
+            "0.4427, 0.4546, 0.487, 0.5591, 0.715, 0.9721", \
+            "0.5518, 0.5638, 0.5963, 0.6682, 0.8239, 1.081" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02671, 0.03587, 0.06969, 0.1651, 0.3863, 0.7572", \
-            "0.02711, 0.03627, 0.07014, 0.1654, 0.3866, 0.7574", \
-            "0.03738, 0.04543, 0.07544, 0.1668, 0.3868, 0.7573", \
-            "0.07417, 0.08499, 0.1124, 0.1857, 0.3936, 0.761", \
-            "0.1054, 0.1187, 0.1527, 0.2177, 0.4052, 0.765" \
+            "0.02871, 0.0377, 0.07097, 0.1657, 0.3865, 0.7573", \
+            "0.02872, 0.03776, 0.07105, 0.1658, 0.3867, 0.7573", \
+            "0.02883, 0.03787, 0.07112, 0.1657, 0.3868, 0.7575", \
+            "0.0293, 0.03826, 0.07147, 0.166, 0.387, 0.7575", \
+            "0.02977, 0.03869, 0.07171, 0.1661, 0.3869, 0.7577" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1225, 0.1338, 0.162, 0.2152, 0.3173, 0.4818", \
-            "0.156, 0.1674, 0.1957, 0.2489, 0.3517, 0.5172", \
-            "0.2249, 0.236, 0.2637, 0.3163, 0.4195, 0.5854", \
-            "0.3431, 0.3545, 0.383, 0.4365, 0.5391, 0.7033", \
-            "0.4244, 0.4366, 0.4664, 0.5209, 0.6246, 0.7906" \
+            "0.1966, 0.2079, 0.2362, 0.2895, 0.392, 0.5582", \
+            "0.2305, 0.2418, 0.2702, 0.3237, 0.4266, 0.5917", \
+            "0.3019, 0.3133, 0.3417, 0.3954, 0.5, 0.6655", \
+            "0.4426, 0.4539, 0.4823, 0.5359, 0.6399, 0.8063", \
+            "0.5492, 0.5605, 0.589, 0.6426, 0.7461, 0.9126" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02948, 0.03663, 0.05908, 0.1148, 0.2433, 0.4637", \
-            "0.02964, 0.03684, 0.0593, 0.1153, 0.2434, 0.4639", \
-            "0.02896, 0.03599, 0.05798, 0.114, 0.2434, 0.4638", \
-            "0.03136, 0.03834, 0.06025, 0.1151, 0.2421, 0.4601", \
-            "0.03593, 0.04262, 0.06357, 0.1174, 0.2446, 0.4638" \
+            "0.02925, 0.03644, 0.05901, 0.1149, 0.2434, 0.4636", \
+            "0.02927, 0.03649, 0.05914, 0.1151, 0.2438, 0.4638", \
+            "0.02928, 0.03647, 0.05912, 0.1152, 0.2439, 0.4636", \
+            "0.02934, 0.03653, 0.05909, 0.1153, 0.2438, 0.4635", \
+            "0.0294, 0.03659, 0.05932, 0.1154, 0.2438, 0.4636" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1248, 0.1362, 0.1677, 0.2386, 0.3935, 0.649", \
-            "0.1581, 0.1695, 0.2011, 0.2722, 0.4268, 0.6834", \
-            "0.2348, 0.2462, 0.2775, 0.3485, 0.504, 0.7608", \
-            "0.3682, 0.3805, 0.4128, 0.4839, 0.6382, 0.8937", \
-            "0.4668, 0.4802, 0.5139, 0.5858, 0.7408, 0.9964" \
+            "0.1969, 0.2083, 0.2399, 0.3109, 0.4652, 0.7218", \
+            "0.2295, 0.2409, 0.2726, 0.344, 0.4992, 0.7552", \
+            "0.3, 0.3114, 0.343, 0.4145, 0.5706, 0.8272", \
+            "0.4284, 0.4399, 0.4715, 0.5429, 0.6987, 0.9559", \
+            "0.5179, 0.5293, 0.5609, 0.6323, 0.788, 1.045" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02693, 0.03604, 0.06976, 0.1651, 0.3864, 0.7573", \
-            "0.02705, 0.03619, 0.06986, 0.1653, 0.3867, 0.7574", \
-            "0.02749, 0.03635, 0.06967, 0.1651, 0.3867, 0.7575", \
-            "0.03127, 0.03978, 0.07192, 0.1654, 0.3851, 0.7554", \
-            "0.03652, 0.04484, 0.07526, 0.1673, 0.3871, 0.7565" \
+            "0.02664, 0.03575, 0.06953, 0.165, 0.3862, 0.7573", \
+            "0.02669, 0.03581, 0.06955, 0.1651, 0.3865, 0.7573", \
+            "0.02662, 0.03577, 0.06964, 0.1651, 0.3864, 0.7574", \
+            "0.02669, 0.03581, 0.06963, 0.165, 0.3867, 0.7574", \
+            "0.02674, 0.03582, 0.06968, 0.1651, 0.3867, 0.7574" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1184, 0.1297, 0.1581, 0.2111, 0.3137, 0.4784", \
-            "0.1503, 0.1617, 0.19, 0.2431, 0.3452, 0.5101", \
-            "0.2381, 0.2507, 0.2812, 0.3356, 0.4386, 0.6039", \
-            "0.4014, 0.4201, 0.4642, 0.5311, 0.6395, 0.8063", \
-            "0.5175, 0.5399, 0.5951, 0.6775, 0.7947, 0.9619" \
+            "0.205, 0.2164, 0.245, 0.2982, 0.4006, 0.5664", \
+            "0.2375, 0.249, 0.2776, 0.3312, 0.4346, 0.5993", \
+            "0.3077, 0.3192, 0.3478, 0.4015, 0.5059, 0.672", \
+            "0.4367, 0.4482, 0.4769, 0.5306, 0.6343, 0.8002", \
+            "0.5273, 0.5389, 0.5676, 0.6214, 0.7249, 0.8909" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02914, 0.03628, 0.05872, 0.1146, 0.2432, 0.4636", \
-            "0.02932, 0.03652, 0.05907, 0.1149, 0.2436, 0.4638", \
-            "0.03778, 0.04437, 0.0646, 0.1171, 0.2443, 0.4637", \
-            "0.07279, 0.08111, 0.1017, 0.1457, 0.2602, 0.4733", \
-            "0.1024, 0.1126, 0.138, 0.1805, 0.2814, 0.4825" \
+            "0.03026, 0.03735, 0.05963, 0.1152, 0.2435, 0.4636", \
+            "0.03028, 0.03739, 0.05977, 0.1155, 0.244, 0.4639", \
+            "0.03036, 0.03747, 0.05981, 0.1155, 0.2439, 0.4638", \
+            "0.03062, 0.03773, 0.06002, 0.1155, 0.2437, 0.4636", \
+            "0.03088, 0.03799, 0.06024, 0.1158, 0.2441, 0.4639" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04104, 0.04104, 0.04155, 0.04175, 0.04273, 0.04034", \
-            "0.03797, 0.03814, 0.03855, 0.03917, 0.03978, 0.03898", \
-            "0.04071, 0.04078, 0.04105, 0.04145, 0.04177, 0.0418", \
-            "0.06224, 0.06205, 0.06201, 0.06224, 0.06257, 0.06287", \
-            "0.09552, 0.09508, 0.09471, 0.09473, 0.09497, 0.09517" \
+            "0.1434, 0.1438, 0.1442, 0.1447, 0.146, 0.1434", \
+            "0.1406, 0.1407, 0.1409, 0.1416, 0.1382, 0.1403", \
+            "0.1415, 0.1417, 0.1421, 0.1427, 0.1431, 0.146", \
+            "0.1623, 0.1624, 0.1628, 0.1634, 0.1641, 0.164", \
+            "0.1968, 0.1969, 0.1973, 0.1979, 0.1986, 0.1982" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04837, 0.0486, 0.04914, 0.04933, 0.05017, 0.04753", \
-            "0.04542, 0.04564, 0.04619, 0.04677, 0.04728, 0.04643", \
-            "0.04821, 0.04827, 0.04861, 0.04903, 0.04927, 0.04916", \
-            "0.06975, 0.0695, 0.06944, 0.0697, 0.07002, 0.07025", \
-            "0.103, 0.1025, 0.102, 0.102, 0.1023, 0.1025" \
+            "0.1462, 0.1469, 0.1474, 0.1478, 0.1489, 0.1467", \
+            "0.1435, 0.1437, 0.1441, 0.1446, 0.1415, 0.1429", \
+            "0.1446, 0.1447, 0.1453, 0.1459, 0.1464, 0.1488", \
+            "0.1653, 0.1654, 0.166, 0.1665, 0.1671, 0.1672", \
+            "0.1997, 0.1999, 0.2004, 0.2009, 0.2016, 0.2011" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005882;
-      rise_capacitance : 0.005882;
-      rise_capacitance_range (0.005882, 0.005882);
-      fall_capacitance : 0.005883;
-      fall_capacitance_range (0.005883, 0.005883);
+      capacitance : 0.005887;
+      rise_capacitance : 0.005886;
+      rise_capacitance_range (0.005886, 0.005887);
+      fall_capacitance : 0.005887;
+      fall_capacitance_range (0.005887, 0.005887);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1967, 0.2939, 0.46", \
-            "0.3074, 0.4023, 0.5666", \
-            "0.4592, 0.5485, 0.7081" \
+            "0.1214, 0.02024, -0.09669", \
+            "0.2334, 0.1323, 0.01409", \
+            "0.388, 0.2868, 0.1675" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1579, 0.104, 0.07588", \
-            "0.2672, 0.2099, 0.1864", \
-            "0.4101, 0.3415, 0.3205" \
+            "0.08191, -0.0297, -0.1727", \
+            "0.1941, 0.08078, -0.06222", \
+            "0.3375, 0.2229, 0.0784" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1082, -0.2303, -0.3558", \
-            "-0.2172, -0.3372, -0.4607", \
-            "-0.3606, -0.4806, -0.6011" \
+            "-0.05696, 0.02916, 0.1359", \
+            "-0.1705, -0.08335, 0.02542", \
+            "-0.3205, -0.2334, -0.1258" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08171, -0.04773, -0.006862", \
-            "-0.1912, -0.1549, -0.1178", \
-            "-0.3222, -0.2802, -0.2506" \
+            "-0.01318, 0.08689, 0.2206", \
+            "-0.1218, -0.02282, 0.1109", \
+            "-0.2579, -0.1565, -0.02395" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005881;
-      rise_capacitance : 0.005881;
-      rise_capacitance_range (0.005881, 0.005881);
-      fall_capacitance : 0.005882;
-      fall_capacitance_range (0.005882, 0.005882);
+      capacitance : 0.005886;
+      rise_capacitance : 0.005886;
+      rise_capacitance_range (0.005886, 0.005886);
+      fall_capacitance : 0.005886;
+      fall_capacitance_range (0.005886, 0.005887);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1708, 0.1163, 0.09393", \
-            "0.2814, 0.2252, 0.2103", \
-            "0.4349, 0.3716, 0.3567" \
+            "0.08588, -0.02141, -0.1507", \
+            "0.1961, 0.08727, -0.04002", \
+            "0.348, 0.238, 0.1092" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1708, 0.2707, 0.426", \
-            "0.2837, 0.3787, 0.5309", \
-            "0.4263, 0.5156, 0.6634" \
+            "0.09111, -0.004325, -0.1063", \
+            "0.2023, 0.1052, 0.003207", \
+            "0.3454, 0.2471, 0.1435" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08828, -0.06126, -0.03622", \
-            "-0.1976, -0.1723, -0.1567", \
-            "-0.3423, -0.3128, -0.3062" \
+            "-0.01268, 0.08351, 0.2021", \
+            "-0.1213, -0.02613, 0.09242", \
+            "-0.2671, -0.1719, -0.0546" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1115, -0.2212, -0.3314", \
-            "-0.2211, -0.3288, -0.4356", \
-            "-0.3554, -0.4631, -0.5656" \
+            "-0.0481, 0.0399, 0.1361", \
+            "-0.1578, -0.06983, 0.02836", \
+            "-0.2941, -0.2041, -0.1072" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.07345;
-      rise_capacitance : 0.07368;
-      rise_capacitance_range (0.07101, 0.07621);
-      fall_capacitance : 0.07322;
-      fall_capacitance_range (0.07024, 0.07617);
+      capacitance : 0.02607;
+      rise_capacitance : 0.02607;
+      rise_capacitance_range (0.02607, 0.02607);
+      fall_capacitance : 0.02607;
+      fall_capacitance_range (0.02607, 0.02607);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,39 +56,39 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 112.4928;
+    area : 152.4096;
     cell_footprint : "sermux";
-    cell_leakage_power : 1874;
+    cell_leakage_power : 3767;
     leakage_power () {
-      value : 2358;
+      value : 4407;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1673;
+      value : 3471;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 2157;
+      value : 4191;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1771;
+      value : 3372;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 2258;
+      value : 4307;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1368;
+      value : 3256;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 1998;
+      value : 4033;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 1407;
+      value : 3097;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0805, 0.09078, 0.1185, 0.179, 0.3092, 0.5242", \
-            "0.1118, 0.1221, 0.1498, 0.2105, 0.3415, 0.5576", \
-            "0.1777, 0.1904, 0.2217, 0.2836, 0.4144, 0.6311", \
-            "0.2949, 0.3128, 0.3582, 0.4307, 0.5618, 0.7778", \
-            "0.3828, 0.4036, 0.459, 0.5477, 0.6854, 0.9018" \
+            "0.1398, 0.1508, 0.1809, 0.2483, 0.3946, 0.6386", \
+            "0.1694, 0.1804, 0.2106, 0.2783, 0.4252, 0.6693", \
+            "0.2199, 0.2309, 0.2611, 0.3289, 0.4767, 0.7211", \
+            "0.3186, 0.3297, 0.3599, 0.4276, 0.575, 0.8193", \
+            "0.3969, 0.408, 0.4382, 0.5059, 0.6534, 0.8969" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02289, 0.03111, 0.06006, 0.141, 0.3295, 0.6462", \
-            "0.02337, 0.03161, 0.06058, 0.1412, 0.3298, 0.6463", \
-            "0.0362, 0.04398, 0.06896, 0.1445, 0.3305, 0.6465", \
-            "0.06799, 0.07809, 0.1052, 0.1661, 0.3378, 0.6501", \
-            "0.09511, 0.1067, 0.1396, 0.1995, 0.3549, 0.6573" \
+            "0.02463, 0.03358, 0.06587, 0.1569, 0.3685, 0.7235", \
+            "0.02467, 0.03364, 0.06594, 0.157, 0.3687, 0.7236", \
+            "0.02478, 0.03374, 0.066, 0.1571, 0.3689, 0.7237", \
+            "0.02516, 0.0341, 0.06626, 0.1571, 0.3688, 0.7239", \
+            "0.02551, 0.03442, 0.06634, 0.1571, 0.3688, 0.7238" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09063, 0.1004, 0.1248, 0.1713, 0.2617, 0.4068", \
-            "0.1209, 0.1307, 0.1552, 0.202, 0.2938, 0.4409", \
-            "0.1682, 0.1778, 0.202, 0.2479, 0.3384, 0.4861", \
-            "0.244, 0.2539, 0.2786, 0.3255, 0.4169, 0.5642", \
-            "0.2939, 0.3045, 0.3304, 0.3782, 0.4713, 0.6217" \
+            "0.1387, 0.1484, 0.1726, 0.2189, 0.3096, 0.4573", \
+            "0.1685, 0.1782, 0.2025, 0.2492, 0.3401, 0.4879", \
+            "0.2191, 0.2288, 0.2531, 0.2998, 0.3917, 0.5397", \
+            "0.3168, 0.3265, 0.3508, 0.3974, 0.489, 0.6366", \
+            "0.393, 0.4027, 0.427, 0.4736, 0.5655, 0.7124" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02464, 0.0311, 0.05128, 0.102, 0.2198, 0.4216", \
-            "0.02475, 0.03127, 0.05149, 0.1024, 0.2202, 0.4218", \
-            "0.02455, 0.03097, 0.05082, 0.1007, 0.2188, 0.4216", \
-            "0.027, 0.03329, 0.05294, 0.1029, 0.2202, 0.4204", \
-            "0.03141, 0.03747, 0.05629, 0.1056, 0.2247, 0.4274" \
+            "0.02405, 0.03046, 0.05071, 0.1015, 0.2195, 0.4211", \
+            "0.02406, 0.03052, 0.05084, 0.1018, 0.2196, 0.4214", \
+            "0.02407, 0.03053, 0.05076, 0.1018, 0.2199, 0.4213", \
+            "0.02413, 0.03052, 0.05078, 0.1018, 0.2196, 0.4214", \
+            "0.02412, 0.03056, 0.05094, 0.102, 0.2197, 0.4215" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.091, 0.1012, 0.1286, 0.1893, 0.3198, 0.5355", \
-            "0.122, 0.1322, 0.1598, 0.2207, 0.3522, 0.5697", \
-            "0.174, 0.1842, 0.2116, 0.2716, 0.4029, 0.6204", \
-            "0.2637, 0.2745, 0.3027, 0.3634, 0.4945, 0.7111", \
-            "0.3324, 0.3441, 0.3735, 0.435, 0.5674, 0.7856" \
+            "0.1402, 0.1509, 0.1806, 0.2479, 0.3946, 0.6387", \
+            "0.1691, 0.1798, 0.2096, 0.2773, 0.4248, 0.6687", \
+            "0.2163, 0.227, 0.2568, 0.3243, 0.4732, 0.7184", \
+            "0.2968, 0.3075, 0.3373, 0.4049, 0.5529, 0.7977", \
+            "0.35, 0.3607, 0.3905, 0.458, 0.6057, 0.8501" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02294, 0.03112, 0.06004, 0.141, 0.3297, 0.6464", \
-            "0.02313, 0.03133, 0.06028, 0.1411, 0.33, 0.6466", \
-            "0.02351, 0.03163, 0.06004, 0.1402, 0.3295, 0.6466", \
-            "0.02678, 0.03469, 0.06228, 0.1417, 0.3295, 0.645", \
-            "0.03124, 0.03905, 0.06541, 0.1441, 0.3324, 0.648" \
+            "0.02356, 0.03254, 0.06514, 0.1566, 0.3686, 0.7237", \
+            "0.02355, 0.03261, 0.06519, 0.1568, 0.369, 0.7239", \
+            "0.02361, 0.0326, 0.06515, 0.1567, 0.3689, 0.7239", \
+            "0.02357, 0.03264, 0.06524, 0.1568, 0.3689, 0.7239", \
+            "0.02364, 0.03263, 0.06521, 0.1568, 0.369, 0.7241" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08959, 0.09938, 0.1238, 0.17, 0.2602, 0.4058", \
-            "0.1199, 0.1297, 0.1541, 0.2005, 0.2915, 0.4383", \
-            "0.1864, 0.198, 0.2257, 0.2747, 0.3662, 0.5131", \
-            "0.3039, 0.3197, 0.3588, 0.4196, 0.5158, 0.6631", \
-            "0.3913, 0.4093, 0.4563, 0.5305, 0.6365, 0.7861" \
+            "0.1437, 0.1535, 0.1777, 0.2238, 0.3142, 0.4615", \
+            "0.1724, 0.1822, 0.2066, 0.253, 0.3436, 0.4915", \
+            "0.2196, 0.2294, 0.2538, 0.3, 0.3923, 0.5408", \
+            "0.3006, 0.3105, 0.3349, 0.3814, 0.4728, 0.6211", \
+            "0.3548, 0.3647, 0.3891, 0.4356, 0.527, 0.6747" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02461, 0.03104, 0.05126, 0.1021, 0.2199, 0.4216", \
-            "0.02473, 0.03129, 0.05156, 0.1024, 0.2203, 0.4218", \
-            "0.03664, 0.04263, 0.06066, 0.1075, 0.2218, 0.422", \
-            "0.06678, 0.07453, 0.09468, 0.1345, 0.2364, 0.43", \
-            "0.09317, 0.1021, 0.1262, 0.1677, 0.2597, 0.4419" \
+            "0.02501, 0.03139, 0.05149, 0.1022, 0.2199, 0.4215", \
+            "0.02503, 0.03144, 0.05161, 0.1024, 0.2203, 0.4216", \
+            "0.02512, 0.03152, 0.05167, 0.1024, 0.2204, 0.4218", \
+            "0.02537, 0.03177, 0.05186, 0.1026, 0.2204, 0.4217", \
+            "0.02561, 0.032, 0.05208, 0.1026, 0.2202, 0.4219" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05481, 0.05487, 0.05556, 0.05615, 0.05644, 0.05562", \
-            "0.05418, 0.05425, 0.05481, 0.05598, 0.05634, 0.05644", \
-            "0.06832, 0.06794, 0.06798, 0.06856, 0.06888, 0.07049", \
-            "0.1411, 0.1397, 0.1384, 0.1381, 0.1384, 0.1385", \
-            "0.2447, 0.2427, 0.2399, 0.2387, 0.2385, 0.2387" \
+            "0.1826, 0.1827, 0.1834, 0.1842, 0.1852, 0.1843", \
+            "0.1806, 0.1807, 0.1812, 0.1821, 0.1798, 0.1865", \
+            "0.1932, 0.1934, 0.1941, 0.1948, 0.1964, 0.1953", \
+            "0.2688, 0.2689, 0.2695, 0.2704, 0.2703, 0.2751", \
+            "0.379, 0.3791, 0.3797, 0.3806, 0.3806, 0.3812" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06454, 0.06446, 0.06511, 0.0656, 0.06555, 0.06466", \
-            "0.06393, 0.06382, 0.06441, 0.06549, 0.06557, 0.06522", \
-            "0.07805, 0.07741, 0.0774, 0.078, 0.07825, 0.07953", \
-            "0.1506, 0.1491, 0.1473, 0.147, 0.1473, 0.1475", \
-            "0.2541, 0.2521, 0.2489, 0.2474, 0.2472, 0.2473" \
+            "0.1871, 0.1871, 0.1878, 0.1884, 0.1889, 0.1881", \
+            "0.1851, 0.1851, 0.1857, 0.1865, 0.1834, 0.19", \
+            "0.1978, 0.1978, 0.1986, 0.1989, 0.2001, 0.1985", \
+            "0.2734, 0.2733, 0.2739, 0.2746, 0.2742, 0.2783", \
+            "0.3835, 0.3834, 0.384, 0.3847, 0.3843, 0.385" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006088;
-      rise_capacitance : 0.006088;
-      rise_capacitance_range (0.006088, 0.006088);
-      fall_capacitance : 0.006088;
-      fall_capacitance_range (0.006088, 0.006089);
+      capacitance : 0.006093;
+      rise_capacitance : 0.006092;
+      rise_capacitance_range (0.006092, 0.006092);
+      fall_capacitance : 0.006093;
+      fall_capacitance_range (0.006093, 0.006093);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1311, 0.213, 0.2969", \
-            "0.2157, 0.295, 0.3771", \
-            "0.3206, 0.3944, 0.4728" \
+            "0.07754, 0.00358, -0.07684", \
+            "0.163, 0.08904, 0.007302", \
+            "0.2705, 0.195, 0.1123" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1052, 0.07144, 0.05948", \
-            "0.1853, 0.1481, 0.1394", \
-            "0.2747, 0.2283, 0.2182" \
+            "0.05392, -0.03121, -0.1301", \
+            "0.135, 0.04983, -0.05016", \
+            "0.2234, 0.1372, 0.03722" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07435, -0.1685, -0.2124", \
-            "-0.1571, -0.2501, -0.2928", \
-            "-0.2517, -0.3466, -0.3865" \
+            "-0.03723, 0.0255, 0.09915", \
+            "-0.1217, -0.059, 0.01465", \
+            "-0.2231, -0.1604, -0.08672" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05482, -0.03362, -0.004095", \
-            "-0.1367, -0.111, -0.08488", \
-            "-0.2174, -0.1824, -0.1638" \
+            "-0.009442, 0.06719, 0.1595", \
+            "-0.08639, -0.01249, 0.08084", \
+            "-0.1678, -0.09386, -0.0005391" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006087;
-      rise_capacitance : 0.006087;
-      rise_capacitance_range (0.006087, 0.006087);
-      fall_capacitance : 0.006087;
-      fall_capacitance_range (0.006087, 0.006087);
+      capacitance : 0.006092;
+      rise_capacitance : 0.006092;
+      rise_capacitance_range (0.006092, 0.006092);
+      fall_capacitance : 0.006092;
+      fall_capacitance_range (0.006092, 0.006092);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1109, 0.07999, 0.07332", \
-            "0.1956, 0.1618, 0.1614", \
-            "0.3025, 0.2608, 0.2604" \
+            "0.0542, -0.02398, -0.1044", \
+            "0.1374, 0.05921, -0.01918", \
+            "0.2422, 0.164, 0.08402" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1147, 0.196, 0.2733", \
-            "0.1972, 0.2754, 0.3497", \
-            "0.287, 0.358, 0.4279" \
+            "0.05856, -0.007287, -0.06932", \
+            "0.1406, 0.07334, 0.0113", \
+            "0.2306, 0.1615, 0.0977" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05744, -0.04877, -0.03988", \
-            "-0.1431, -0.1316, -0.1297", \
-            "-0.2423, -0.2262, -0.2304" \
+            "-0.01058, 0.06142, 0.1334", \
+            "-0.09226, -0.02162, 0.05161", \
+            "-0.1927, -0.1232, -0.04801" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07623, -0.1609, -0.194", \
-            "-0.1564, -0.2389, -0.27", \
-            "-0.2362, -0.3204, -0.3468" \
+            "-0.03236, 0.02893, 0.08679", \
+            "-0.1126, -0.05135, 0.008881", \
+            "-0.1955, -0.1322, -0.07321" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.07544;
-      rise_capacitance : 0.07539;
-      rise_capacitance_range (0.07254, 0.07824);
-      fall_capacitance : 0.07548;
-      fall_capacitance_range (0.07274, 0.0782);
+      capacitance : 0.0273;
+      rise_capacitance : 0.0273;
+      rise_capacitance_range (0.0273, 0.0273);
+      fall_capacitance : 0.0273;
+      fall_capacitance_range (0.0273, 0.0273);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,39 +56,39 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 112.4928;
+    area : 152.4096;
     cell_footprint : "sermux";
-    cell_leakage_power : 5845;
+    cell_leakage_power : 10550;
     leakage_power () {
-      value : 4722;
+      value : 10630;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 6165;
+      value : 9548;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 5259;
+      value : 11290;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 6822;
+      value : 10200;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 5373;
+      value : 11280;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 6697;
+      value : 10210;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 5139;
+      value : 11180;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 6584;
+      value : 10090;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1944, 0.2202, 0.2849, 0.4311, 0.7524, 1.287", \
-            "0.2277, 0.2516, 0.3165, 0.4629, 0.7835, 1.317", \
-            "0.3343, 0.3582, 0.4232, 0.5705, 0.8922, 1.426", \
-            "0.6108, 0.647, 0.7278, 0.8791, 1.2, 1.733", \
-            "0.8182, 0.8653, 0.9703, 1.135, 1.454, 1.987" \
+            "0.3373, 0.3652, 0.436, 0.5997, 0.961, 1.561", \
+            "0.3748, 0.4003, 0.4714, 0.6363, 0.9966, 1.596", \
+            "0.4674, 0.493, 0.5641, 0.7292, 1.09, 1.69", \
+            "0.6722, 0.6978, 0.769, 0.9338, 1.295, 1.895", \
+            "0.8321, 0.8578, 0.9291, 1.094, 1.455, 2.055" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05296, 0.07162, 0.1411, 0.3382, 0.7945, 1.558", \
-            "0.05351, 0.0722, 0.1416, 0.3387, 0.7948, 1.558", \
-            "0.05563, 0.07386, 0.1426, 0.3391, 0.7951, 1.559", \
-            "0.1068, 0.1234, 0.1762, 0.3517, 0.7983, 1.559", \
-            "0.1568, 0.1779, 0.2296, 0.379, 0.8074, 1.564" \
+            "0.0571, 0.07765, 0.1554, 0.3772, 0.8897, 1.747", \
+            "0.05722, 0.07778, 0.1557, 0.3774, 0.89, 1.747", \
+            "0.05727, 0.07784, 0.1557, 0.3776, 0.8901, 1.747", \
+            "0.05767, 0.0782, 0.1559, 0.3778, 0.8901, 1.747", \
+            "0.0582, 0.0787, 0.1563, 0.3778, 0.8902, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2213, 0.2449, 0.3035, 0.4163, 0.6421, 1.011", \
-            "0.2558, 0.2795, 0.3381, 0.4508, 0.6758, 1.044", \
-            "0.3494, 0.3732, 0.4323, 0.5463, 0.7723, 1.14", \
-            "0.5345, 0.5581, 0.6165, 0.7293, 0.9523, 1.318", \
-            "0.6672, 0.6913, 0.7505, 0.8641, 1.089, 1.455" \
+            "0.3373, 0.3606, 0.4187, 0.5312, 0.7572, 1.126", \
+            "0.3723, 0.3958, 0.4542, 0.568, 0.793, 1.161", \
+            "0.4655, 0.4889, 0.5473, 0.6611, 0.8867, 1.254", \
+            "0.67, 0.6934, 0.7518, 0.8654, 1.091, 1.459", \
+            "0.8275, 0.851, 0.9093, 1.023, 1.249, 1.616" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05993, 0.07496, 0.1228, 0.2456, 0.5321, 1.021", \
-            "0.06017, 0.07517, 0.1233, 0.246, 0.5322, 1.021", \
-            "0.06015, 0.07533, 0.1236, 0.2464, 0.5325, 1.021", \
-            "0.06072, 0.07555, 0.123, 0.2439, 0.5272, 1.018", \
-            "0.06389, 0.07838, 0.1252, 0.246, 0.5296, 1.015" \
+            "0.05852, 0.07348, 0.1215, 0.2444, 0.5312, 1.02", \
+            "0.05866, 0.07356, 0.1217, 0.2449, 0.5312, 1.02", \
+            "0.05863, 0.07362, 0.1217, 0.245, 0.5313, 1.02", \
+            "0.05869, 0.07366, 0.1218, 0.2449, 0.5314, 1.02", \
+            "0.05871, 0.07357, 0.1218, 0.2449, 0.5312, 1.021" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2204, 0.2438, 0.308, 0.4546, 0.7773, 1.312", \
-            "0.2535, 0.2771, 0.3415, 0.4881, 0.81, 1.345", \
-            "0.3549, 0.3787, 0.4434, 0.5913, 0.9136, 1.448", \
-            "0.5625, 0.5866, 0.6513, 0.7977, 1.117, 1.652", \
-            "0.7129, 0.7381, 0.8038, 0.9508, 1.272, 1.804" \
+            "0.338, 0.3625, 0.4323, 0.596, 0.9577, 1.56", \
+            "0.3719, 0.3967, 0.4668, 0.6314, 0.9937, 1.594", \
+            "0.4642, 0.4891, 0.5592, 0.724, 1.086, 1.686", \
+            "0.6587, 0.6836, 0.7537, 0.9184, 1.28, 1.881", \
+            "0.7993, 0.8242, 0.8944, 1.059, 1.42, 2.021" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05324, 0.07187, 0.1412, 0.3384, 0.7947, 1.558", \
-            "0.05329, 0.07205, 0.1414, 0.3385, 0.7951, 1.559", \
-            "0.054, 0.07241, 0.1419, 0.3388, 0.7952, 1.559", \
-            "0.05654, 0.07457, 0.1423, 0.3371, 0.7929, 1.558", \
-            "0.06144, 0.07878, 0.1448, 0.3386, 0.7927, 1.555" \
+            "0.05454, 0.07526, 0.154, 0.377, 0.89, 1.747", \
+            "0.0546, 0.07538, 0.1541, 0.3773, 0.8902, 1.747", \
+            "0.05459, 0.07532, 0.1541, 0.3773, 0.8902, 1.748", \
+            "0.05459, 0.07543, 0.1541, 0.3773, 0.8902, 1.747", \
+            "0.05473, 0.0754, 0.1543, 0.3774, 0.8902, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2189, 0.2428, 0.3015, 0.4136, 0.639, 1.007", \
-            "0.25, 0.2739, 0.3324, 0.4446, 0.6691, 1.037", \
-            "0.3545, 0.3782, 0.4368, 0.5501, 0.7753, 1.143", \
-            "0.6344, 0.6672, 0.7403, 0.8628, 1.092, 1.459", \
-            "0.8407, 0.8824, 0.9754, 1.114, 1.347, 1.715" \
+            "0.3503, 0.3741, 0.4323, 0.5443, 0.7693, 1.138", \
+            "0.3846, 0.4083, 0.4667, 0.5799, 0.8053, 1.173", \
+            "0.4766, 0.5004, 0.5589, 0.6723, 0.8973, 1.265", \
+            "0.671, 0.6947, 0.7533, 0.8666, 1.092, 1.459", \
+            "0.8127, 0.8365, 0.8951, 1.008, 1.233, 1.601" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05991, 0.07482, 0.1227, 0.2455, 0.5323, 1.021", \
-            "0.0603, 0.07528, 0.1231, 0.2464, 0.5325, 1.022", \
-            "0.0608, 0.07588, 0.1239, 0.2461, 0.5325, 1.022", \
-            "0.1087, 0.1221, 0.1607, 0.2685, 0.5419, 1.024", \
-            "0.1575, 0.1739, 0.2129, 0.3058, 0.5609, 1.036" \
+            "0.06091, 0.07565, 0.1234, 0.2459, 0.5324, 1.022", \
+            "0.06101, 0.07576, 0.1236, 0.2462, 0.5326, 1.022", \
+            "0.06105, 0.07585, 0.1236, 0.2461, 0.5325, 1.022", \
+            "0.06137, 0.07617, 0.1239, 0.2462, 0.5327, 1.022", \
+            "0.06168, 0.07648, 0.1242, 0.2466, 0.5327, 1.022" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03678, 0.03828, 0.03869, 0.0393, 0.03988, 0.04054", \
-            "0.03501, 0.03524, 0.03573, 0.03594, 0.03634, 0.03653", \
-            "0.03484, 0.03502, 0.03546, 0.03611, 0.0365, 0.03678", \
-            "0.04228, 0.04225, 0.04245, 0.0428, 0.04319, 0.04344", \
-            "0.05503, 0.05476, 0.05472, 0.05497, 0.0553, 0.05551" \
+            "0.09936, 0.1193, 0.1198, 0.1203, 0.1198, 0.1213", \
+            "0.1169, 0.1171, 0.1177, 0.1186, 0.119, 0.1191", \
+            "0.1154, 0.1157, 0.1162, 0.1163, 0.1167, 0.1165", \
+            "0.1215, 0.1217, 0.1222, 0.1226, 0.1231, 0.1231", \
+            "0.134, 0.1342, 0.1347, 0.1353, 0.1354, 0.1358" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04091, 0.04403, 0.04448, 0.045, 0.04544, 0.04591", \
-            "0.04064, 0.04095, 0.04155, 0.04167, 0.04191, 0.04197", \
-            "0.04056, 0.04075, 0.04126, 0.04188, 0.04221, 0.04235", \
-            "0.04806, 0.04797, 0.04817, 0.04854, 0.04889, 0.04904", \
-            "0.06081, 0.06047, 0.06037, 0.06062, 0.06094, 0.06111" \
+            "0.1043, 0.122, 0.1226, 0.123, 0.1224, 0.1237", \
+            "0.1195, 0.1199, 0.1205, 0.1212, 0.1214, 0.1213", \
+            "0.1181, 0.1184, 0.119, 0.119, 0.1193, 0.119", \
+            "0.1242, 0.1244, 0.125, 0.1253, 0.1258, 0.1256", \
+            "0.1368, 0.137, 0.1375, 0.1379, 0.1379, 0.1382" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005691;
-      rise_capacitance : 0.00569;
-      rise_capacitance_range (0.00569, 0.00569);
-      fall_capacitance : 0.005691;
-      fall_capacitance_range (0.005691, 0.005691);
+      capacitance : 0.005695;
+      rise_capacitance : 0.005695;
+      rise_capacitance_range (0.005695, 0.005695);
+      fall_capacitance : 0.005695;
+      fall_capacitance_range (0.005695, 0.005695);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.3156, 0.4053, 0.6519", \
-            "0.4483, 0.538, 0.7816", \
-            "0.6679, 0.7559, 0.9927" \
+            "0.2023, 0.07321, -0.1026", \
+            "0.3375, 0.2069, 0.03105", \
+            "0.5605, 0.4318, 0.2542" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.254, 0.1747, 0.1241", \
-            "0.3853, 0.3046, 0.258", \
-            "0.6005, 0.5113, 0.4628" \
+            "0.1346, -0.002414, -0.2113", \
+            "0.2683, 0.1298, -0.07806", \
+            "0.4859, 0.3462, 0.1364" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1609, -0.3009, -0.5038", \
-            "-0.2931, -0.4331, -0.6325", \
-            "-0.5046, -0.6407, -0.8381" \
+            "-0.08714, 0.02275, 0.1787", \
+            "-0.2203, -0.1117, 0.04419", \
+            "-0.4411, -0.3305, -0.1746" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1193, -0.0733, -0.01773", \
-            "-0.2521, -0.2036, -0.154", \
-            "-0.4524, -0.4002, -0.3599" \
+            "-0.00856, 0.11, 0.3062", \
+            "-0.1421, -0.02155, 0.1721", \
+            "-0.3447, -0.226, -0.03425" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00569;
-      rise_capacitance : 0.005689;
-      rise_capacitance_range (0.005689, 0.005689);
-      fall_capacitance : 0.00569;
-      fall_capacitance_range (0.00569, 0.00569);
+      capacitance : 0.005694;
+      rise_capacitance : 0.005694;
+      rise_capacitance_range (0.005694, 0.005694);
+      fall_capacitance : 0.005694;
+      fall_capacitance_range (0.005694, 0.005695);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.272, 0.1958, 0.1514", \
-            "0.4056, 0.3283, 0.289", \
-            "0.6277, 0.5467, 0.5039" \
+            "0.1414, 0.008437, -0.1873", \
+            "0.2755, 0.1412, -0.05454", \
+            "0.4951, 0.3598, 0.1629" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2698, 0.3747, 0.5901", \
-            "0.403, 0.5078, 0.7209", \
-            "0.6228, 0.722, 0.9281" \
+            "0.1538, 0.03216, -0.1287", \
+            "0.2895, 0.1648, 0.003964", \
+            "0.5069, 0.3809, 0.2187" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1276, -0.08643, -0.05761", \
-            "-0.2573, -0.2219, -0.2018", \
-            "-0.4757, -0.4333, -0.4242" \
+            "-0.009079, 0.1075, 0.2874", \
+            "-0.1437, -0.02407, 0.1559", \
+            "-0.3558, -0.2375, -0.05904" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1661, -0.2954, -0.4807", \
-            "-0.2974, -0.4267, -0.61", \
-            "-0.5062, -0.6314, -0.8146" \
+            "-0.07317, 0.03625, 0.187", \
+            "-0.2079, -0.09473, 0.05465", \
+            "-0.4173, -0.3042, -0.1525" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.07345;
-      rise_capacitance : 0.07391;
-      rise_capacitance_range (0.07248, 0.07533);
-      fall_capacitance : 0.073;
-      fall_capacitance_range (0.0707, 0.07529);
+      capacitance : 0.02492;
+      rise_capacitance : 0.02492;
+      rise_capacitance_range (0.02492, 0.02492);
+      fall_capacitance : 0.02492;
+      fall_capacitance_range (0.02492, 0.02492);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,39 +56,39 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 112.4928;
+    area : 152.4096;
     cell_footprint : "sermux";
-    cell_leakage_power : 1023;
+    cell_leakage_power : 1989;
     leakage_power () {
-      value : 993.8;
+      value : 2078;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 990.2;
+      value : 1836;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 1028;
+      value : 2118;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1114;
+      value : 1920;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 1079;
+      value : 2163;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 992.1;
+      value : 1876;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 991.2;
+      value : 2082;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 995.1;
+      value : 1839;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1214, 0.1366, 0.1782, 0.272, 0.4771, 0.8181", \
-            "0.1541, 0.1694, 0.211, 0.305, 0.5104, 0.8517", \
-            "0.2459, 0.2629, 0.3059, 0.4001, 0.606, 0.9473", \
-            "0.4286, 0.455, 0.5157, 0.6168, 0.8218, 1.163", \
-            "0.5627, 0.595, 0.673, 0.7905, 0.9959, 1.335" \
+            "0.2121, 0.2285, 0.2738, 0.3787, 0.6096, 0.9928", \
+            "0.246, 0.2623, 0.3078, 0.4129, 0.6436, 1.026", \
+            "0.3171, 0.3334, 0.379, 0.4846, 0.7166, 1.1", \
+            "0.4589, 0.4753, 0.5209, 0.6264, 0.857, 1.242", \
+            "0.5682, 0.5846, 0.6302, 0.7357, 0.968, 1.351" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03331, 0.04548, 0.09052, 0.2181, 0.5134, 1.008", \
-            "0.03373, 0.04588, 0.09098, 0.2185, 0.514, 1.008", \
-            "0.04313, 0.05384, 0.0946, 0.2191, 0.514, 1.008", \
-            "0.08522, 0.09843, 0.133, 0.2362, 0.5193, 1.011", \
-            "0.1216, 0.1376, 0.1781, 0.2662, 0.5289, 1.015" \
+            "0.03603, 0.0494, 0.09979, 0.2433, 0.5748, 1.129", \
+            "0.0361, 0.04947, 0.09993, 0.2434, 0.5752, 1.129", \
+            "0.03618, 0.04957, 0.1, 0.2435, 0.5751, 1.129", \
+            "0.03658, 0.04994, 0.1002, 0.2435, 0.5751, 1.129", \
+            "0.037, 0.05032, 0.1004, 0.2437, 0.5754, 1.129" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1396, 0.1545, 0.1913, 0.2609, 0.3967, 0.6157", \
-            "0.1735, 0.1885, 0.2254, 0.295, 0.4311, 0.6514", \
-            "0.244, 0.2587, 0.2948, 0.3645, 0.5014, 0.7218", \
-            "0.3634, 0.3784, 0.4153, 0.485, 0.6207, 0.8391", \
-            "0.4472, 0.4628, 0.5005, 0.5709, 0.7077, 0.928" \
+            "0.2127, 0.2274, 0.2639, 0.3332, 0.4694, 0.6897", \
+            "0.2465, 0.2614, 0.2979, 0.3676, 0.5032, 0.7224", \
+            "0.318, 0.3329, 0.3695, 0.4395, 0.5771, 0.7972", \
+            "0.4589, 0.4738, 0.5103, 0.5802, 0.7153, 0.9381", \
+            "0.5659, 0.5808, 0.6174, 0.6872, 0.8246, 1.044" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03786, 0.0473, 0.07687, 0.1509, 0.3228, 0.6172", \
-            "0.03809, 0.04756, 0.07714, 0.1512, 0.3229, 0.6172", \
-            "0.03714, 0.04633, 0.0759, 0.1509, 0.3231, 0.6173", \
-            "0.03909, 0.04843, 0.07754, 0.1509, 0.3206, 0.6129", \
-            "0.0428, 0.05178, 0.07999, 0.1528, 0.3237, 0.6162" \
+            "0.03695, 0.04635, 0.07596, 0.1502, 0.3222, 0.6167", \
+            "0.03698, 0.04643, 0.07603, 0.1505, 0.3223, 0.6165", \
+            "0.03703, 0.04639, 0.07602, 0.1506, 0.3227, 0.6166", \
+            "0.03702, 0.04647, 0.07604, 0.1503, 0.3224, 0.6165", \
+            "0.03714, 0.04651, 0.07613, 0.1506, 0.3228, 0.6167" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1379, 0.153, 0.1941, 0.2881, 0.494, 0.8359", \
-            "0.1714, 0.1865, 0.2278, 0.3219, 0.5277, 0.8694", \
-            "0.2495, 0.2646, 0.3057, 0.4, 0.6069, 0.9485", \
-            "0.3853, 0.401, 0.4427, 0.5367, 0.7422, 1.082", \
-            "0.4867, 0.5035, 0.5464, 0.6409, 0.847, 1.188" \
+            "0.2124, 0.2282, 0.273, 0.3779, 0.609, 0.9963", \
+            "0.2449, 0.2609, 0.3058, 0.4111, 0.6425, 1.026", \
+            "0.3154, 0.3313, 0.3763, 0.4819, 0.7149, 1.099", \
+            "0.4441, 0.46, 0.5049, 0.6103, 0.8433, 1.227", \
+            "0.5337, 0.5496, 0.5945, 0.6998, 0.9323, 1.316" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03344, 0.04559, 0.09059, 0.2181, 0.5135, 1.008", \
-            "0.03361, 0.04572, 0.0908, 0.2184, 0.5139, 1.008", \
-            "0.03394, 0.04582, 0.09066, 0.2184, 0.5141, 1.008", \
-            "0.03722, 0.04873, 0.09211, 0.218, 0.512, 1.007", \
-            "0.04221, 0.05334, 0.09498, 0.2197, 0.5137, 1.007" \
+            "0.03433, 0.04785, 0.09882, 0.2431, 0.575, 1.13", \
+            "0.03434, 0.04786, 0.09892, 0.2433, 0.5754, 1.13", \
+            "0.03443, 0.04785, 0.09883, 0.2433, 0.5752, 1.13", \
+            "0.0344, 0.04792, 0.09897, 0.2431, 0.5755, 1.13", \
+            "0.03439, 0.04797, 0.09898, 0.2433, 0.5754, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1386, 0.1536, 0.1904, 0.2596, 0.3951, 0.6151", \
-            "0.1705, 0.1856, 0.2223, 0.2916, 0.4264, 0.6465", \
-            "0.2624, 0.2785, 0.3162, 0.3861, 0.5222, 0.7422", \
-            "0.4472, 0.4707, 0.5242, 0.6065, 0.7469, 0.968", \
-            "0.5819, 0.6103, 0.6775, 0.776, 0.9232, 1.144" \
+            "0.2212, 0.2361, 0.2726, 0.3416, 0.477, 0.7002", \
+            "0.2537, 0.2687, 0.3053, 0.3747, 0.5103, 0.7302", \
+            "0.3239, 0.3389, 0.3756, 0.4454, 0.5831, 0.8031", \
+            "0.453, 0.468, 0.5047, 0.5743, 0.7114, 0.9313", \
+            "0.5437, 0.5587, 0.5955, 0.6651, 0.8017, 1.022" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03782, 0.04726, 0.07679, 0.151, 0.3229, 0.6171", \
-            "0.03806, 0.04755, 0.07709, 0.1515, 0.3231, 0.6174", \
-            "0.04509, 0.05338, 0.08009, 0.1521, 0.3236, 0.6173", \
-            "0.08619, 0.0962, 0.1213, 0.1807, 0.3384, 0.6247", \
-            "0.1207, 0.133, 0.1626, 0.2167, 0.3572, 0.6336" \
+            "0.03837, 0.04771, 0.07709, 0.1511, 0.3229, 0.6173", \
+            "0.03839, 0.04775, 0.07718, 0.1514, 0.3233, 0.6172", \
+            "0.03849, 0.04783, 0.07729, 0.1513, 0.3234, 0.6174", \
+            "0.03874, 0.04808, 0.07754, 0.1516, 0.3232, 0.6173", \
+            "0.03899, 0.04833, 0.07776, 0.1514, 0.3234, 0.6173" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0459, 0.04606, 0.04693, 0.04762, 0.0484, 0.04731", \
-            "0.04289, 0.0431, 0.04389, 0.0445, 0.04437, 0.04452", \
-            "0.04566, 0.04574, 0.04617, 0.04681, 0.04701, 0.04728", \
-            "0.06752, 0.06713, 0.06705, 0.06736, 0.06781, 0.06811", \
-            "0.1012, 0.1004, 0.09974, 0.09976, 0.1001, 0.1003" \
+            "0.1479, 0.1487, 0.1494, 0.15, 0.1505, 0.1498", \
+            "0.1453, 0.1455, 0.1461, 0.146, 0.1454, 0.1461", \
+            "0.1463, 0.1465, 0.1472, 0.1486, 0.1512, 0.1513", \
+            "0.167, 0.1672, 0.1679, 0.1686, 0.1685, 0.1685", \
+            "0.2015, 0.2017, 0.2023, 0.2031, 0.2037, 0.2041" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05305, 0.05354, 0.05444, 0.05506, 0.05555, 0.0541", \
-            "0.05032, 0.05056, 0.05148, 0.05202, 0.0517, 0.05165", \
-            "0.05315, 0.05319, 0.05368, 0.0543, 0.05436, 0.05441", \
-            "0.07511, 0.07458, 0.07443, 0.07478, 0.07519, 0.07537", \
-            "0.1088, 0.1078, 0.107, 0.107, 0.1073, 0.1076" \
+            "0.1507, 0.1522, 0.1531, 0.1535, 0.1538, 0.1523", \
+            "0.1488, 0.1491, 0.1497, 0.1495, 0.1485, 0.1488", \
+            "0.1499, 0.1501, 0.1508, 0.1521, 0.1543, 0.1543", \
+            "0.1706, 0.1708, 0.1715, 0.172, 0.1713, 0.1717", \
+            "0.205, 0.2052, 0.2059, 0.2064, 0.2071, 0.207" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005882;
-      rise_capacitance : 0.005882;
-      rise_capacitance_range (0.005882, 0.005882);
-      fall_capacitance : 0.005883;
-      fall_capacitance_range (0.005883, 0.005883);
+      capacitance : 0.005887;
+      rise_capacitance : 0.005886;
+      rise_capacitance_range (0.005886, 0.005887);
+      fall_capacitance : 0.005887;
+      fall_capacitance_range (0.005887, 0.005887);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1994, 0.2932, 0.4533", \
-            "0.3114, 0.4023, 0.5605", \
-            "0.4638, 0.5486, 0.702" \
+            "0.1252, 0.02233, -0.09501", \
+            "0.2354, 0.1352, 0.01625", \
+            "0.3913, 0.2894, 0.1694" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1571, 0.1031, 0.07388", \
-            "0.2669, 0.2097, 0.186", \
-            "0.4091, 0.3412, 0.3195" \
+            "0.08036, -0.03049, -0.1717", \
+            "0.1927, 0.08005, -0.06255", \
+            "0.3359, 0.222, 0.07795" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1082, -0.2307, -0.3516", \
-            "-0.2171, -0.3366, -0.4575", \
-            "-0.3604, -0.4779, -0.5963" \
+            "-0.05778, 0.03022, 0.1367", \
+            "-0.1693, -0.08274, 0.02575", \
+            "-0.3199, -0.2313, -0.1244" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08067, -0.04648, -0.006622", \
-            "-0.1887, -0.1545, -0.1193", \
-            "-0.3186, -0.2782, -0.2523" \
+            "-0.0111, 0.09024, 0.2245", \
+            "-0.1196, -0.01935, 0.1138", \
+            "-0.2527, -0.1524, -0.01926" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005881;
-      rise_capacitance : 0.005881;
-      rise_capacitance_range (0.005881, 0.005881);
-      fall_capacitance : 0.005882;
-      fall_capacitance_range (0.005882, 0.005882);
+      capacitance : 0.005886;
+      rise_capacitance : 0.005886;
+      rise_capacitance_range (0.005886, 0.005886);
+      fall_capacitance : 0.005886;
+      fall_capacitance_range (0.005886, 0.005887);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1705, 0.1186, 0.09605", \
-            "0.2822, 0.2269, 0.2122", \
-            "0.4357, 0.3727, 0.358" \
+            "0.08709, -0.02132, -0.149", \
+            "0.1974, 0.08895, -0.03975", \
+            "0.3482, 0.2398, 0.1101" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1705, 0.2691, 0.4048", \
-            "0.2828, 0.3765, 0.5103", \
-            "0.4267, 0.5141, 0.6419" \
+            "0.09315, -0.004389, -0.1062", \
+            "0.205, 0.1065, 0.003584", \
+            "0.3469, 0.2484, 0.1442" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08593, -0.06356, -0.04371", \
-            "-0.1962, -0.1738, -0.1639", \
-            "-0.3412, -0.3146, -0.3149" \
+            "-0.01008, 0.08578, 0.2046", \
+            "-0.1187, -0.0228, 0.09596", \
+            "-0.2637, -0.1693, -0.05172" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.1116, -0.2198, -0.3281", \
-            "-0.2197, -0.3279, -0.4325", \
-            "-0.3536, -0.4598, -0.562" \
+            "-0.04667, 0.04133, 0.1372", \
+            "-0.1576, -0.06859, 0.02929", \
+            "-0.2935, -0.2025, -0.1059" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.07431;
-      rise_capacitance : 0.07453;
-      rise_capacitance_range (0.072, 0.07663);
-      fall_capacitance : 0.07409;
-      fall_capacitance_range (0.07158, 0.07659);
+      capacitance : 0.02607;
+      rise_capacitance : 0.02607;
+      rise_capacitance_range (0.02607, 0.02607);
+      fall_capacitance : 0.02607;
+      fall_capacitance_range (0.02607, 0.02607);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -166,8 +166,8 @@ issue-12 generator, and on the same bench built from kit cells, in one run. Rege
 
 | serialiser | area um2 | CK input cap fF (typ Liberty) | fJ/bit at 4 Gb/s typ (PRBS7, supply of the serialiser only) |
 |---|---|---|---|
-| flintmux_sermux_1 | 107.05 | 73.45 | 58.3 |
-| flintmux_sermux_2 | 112.49 | 74.18 | 60.5 |
+| flintmux_sermux_1 | 146.97 | 26.07 | 160.8 |
+| flintmux_sermux_2 | 152.41 | 26.07 | 163.6 |
 | kitref_sermux (kit cells, schematic netlists) | 85.28 | 10.20 | 41.9 |
 | kitref_sermux_ebufn (kit cells, schematic netlists) | 103.42 | 10.20 | 47.7 |
 
@@ -223,8 +223,10 @@ The buffer's 6 + 12 fingers and the internal clock wire switch on every CK edge:
 with about 2.7 x the energy per bit; a 4 / 8-finger buffer costs less and may keep the x1 typ step
 (0.73 UI at 6 Gb/s typ on a sizing point, reports/sermux_sizing.md, section 3; not measured for x2).
 The CK pin carries only the buffer's first inverter now
-(CK_PIN_CAP fF in the typ Liberty, 73 fF before; the kit reference 10 fF). Area x CK->Y (Liberty, 10 fF,
-typ, mean of the rising/falling-edge arcs) is about 147 um2 x CKQ_PS ps for sermux_1.
+(26 fF in the typ Liberty, 73 fF before; the kit reference 10 fF: six fingers and the pin bar, sized for
+the eye, not a few fF). Area x CK->Y (Liberty, 10 fF,
+typ, mean of the rising/falling-edge arcs) is about 147 um2 x 232 ps for sermux_1 (107 um2 x 151 ps before: the buffer adds two stages of latency,
+which the eye does not see but STA does).
 
 ## Why not 8 / 5 Gb/s, and what would get there
 

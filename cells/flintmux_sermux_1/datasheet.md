@@ -13,9 +13,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 5.88 / 5.69 |
-| D1 | input | 5.88 / 5.69 |
-| CK | input | 73.45 / 72.60 |
+| D0 | input | 5.89 / 5.70 |
+| D1 | input | 5.89 / 5.69 |
+| CK | input | 26.07 / 24.92 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -27,8 +27,8 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 ## Physical
 
-- Size 28.32 x 3.78 um = 107.05 um2 (59 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 24 sg13_lv_nmos (30 gate fingers, total W 19.24 um), 24 sg13_lv_pmos (30 gate fingers, total W 26.80 um).
+- Size 38.88 x 3.78 um = 146.97 um2 (81 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 25 sg13_lv_nmos (45 gate fingers, total W 30.44 um), 25 sg13_lv_pmos (45 gate fingers, total W 43.82 um).
 - Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -40,23 +40,23 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 142.0 / 156.7 | 47.3 / 44.2 | 219.6 / 241.3 |
-| CK -> Y | falling_edge | 160.1 / 152.0 | 47.3 / 43.9 | 246.6 / 233.2 |
+| CK -> Y | rising_edge | 232.5 / 231.0 | 48.8 / 44.0 | 363.8 / 359.3 |
+| CK -> Y | falling_edge | 232.0 / 239.1 | 47.0 / 44.8 | 360.9 / 372.2 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 217.7 / 163.5 | 334.8 / 260.7 |
-| D0 vs CK | hold_rising | -131.5 / -89.3 | -188.1 / -132.7 |
-| D1 vs CK | setup_falling | 176.5 / 192.2 | 276.5 / 293.4 |
-| D1 vs CK | hold_falling | -96.6 / -133.6 | -138.7 / -193.8 |
+| D0 vs CK | setup_rising | 122.5 / 82.0 | 198.9 / 135.9 |
+| D0 vs CK | hold_rising | -59.7 / -14.1 | -90.5 / -15.2 |
+| D1 vs CK | setup_falling | 86.2 / 92.7 | 139.5 / 153.1 |
+| D1 vs CK | hold_falling | -13.9 / -50.3 | -14.5 / -77.4 |
 
 ## Power
 
-- Leakage (mean over input states): 969.5 pW typ, 5588.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 1945.0 pW typ, 10360.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
-- Claimed rate: 5 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
+- Claimed rate: 6 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
 - Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
 ## Against the kit (typ, same slew and load)
@@ -65,6 +65,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_1 | 107.05 | CK -> Y | 142.0 / 156.7 | 73.45 |
+| flintmux_sermux_1 | 146.97 | CK -> Y | 232.5 / 231.0 | 26.07 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |

@@ -13,9 +13,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 5.88 / 5.69 |
-| D1 | input | 5.88 / 5.69 |
-| CK | input | 74.31 / 73.45 |
+| D0 | input | 5.89 / 5.70 |
+| D1 | input | 5.89 / 5.69 |
+| CK | input | 26.07 / 24.92 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -27,8 +27,8 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 ## Physical
 
-- Size 29.76 x 3.78 um = 112.49 um2 (62 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 24 sg13_lv_nmos (31 gate fingers, total W 19.98 um), 24 sg13_lv_pmos (31 gate fingers, total W 27.70 um).
+- Size 40.32 x 3.78 um = 152.41 um2 (84 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 25 sg13_lv_nmos (46 gate fingers, total W 31.18 um), 25 sg13_lv_pmos (46 gate fingers, total W 44.42 um).
 - Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -40,23 +40,23 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 149.8 / 168.2 | 45.6 / 47.4 | 232.8 / 258.8 |
-| CK -> Y | falling_edge | 166.5 / 166.5 | 45.6 / 47.4 | 257.2 / 255.3 |
+| CK -> Y | rising_edge | 242.1 / 241.1 | 49.4 / 46.4 | 379.3 / 374.8 |
+| CK -> Y | falling_edge | 241.4 / 249.2 | 47.9 / 47.7 | 376.3 / 387.9 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 220.2 / 162.7 | 338.1 / 259.2 |
-| D0 vs CK | hold_rising | -131.5 / -88.1 | -188.4 / -128.0 |
-| D1 vs CK | setup_falling | 176.5 / 191.8 | 277.8 / 293.9 |
-| D1 vs CK | hold_falling | -94.8 / -133.5 | -136.6 / -192.4 |
+| D0 vs CK | setup_rising | 126.0 / 80.5 | 202.9 / 134.3 |
+| D0 vs CK | hold_rising | -60.2 / -11.8 | -89.5 / -10.1 |
+| D1 vs CK | setup_falling | 87.3 / 94.6 | 141.5 / 155.2 |
+| D1 vs CK | hold_falling | -11.4 / -49.0 | -10.9 / -75.7 |
 
 ## Power
 
-- Leakage (mean over input states): 1023.0 pW typ, 5845.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 1989.0 pW typ, 10550.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
-- Claimed rate: 4 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
+- Claimed rate: 5 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
 - Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
 ## Against the kit (typ, same slew and load)
@@ -65,6 +65,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_2 | 112.49 | CK -> Y | 149.8 / 168.2 | 74.31 |
+| flintmux_sermux_2 | 152.41 | CK -> Y | 242.1 / 241.1 | 26.07 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
