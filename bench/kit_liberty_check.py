@@ -33,7 +33,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -43,6 +42,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from flintmux.errors import FlowError  # noqa: E402
+from flintmux.tools import run as tool_run  # noqa: E402
 from flintmux.verify.funcsim import CORNERS  # noqa: E402
 from flintmux.views import libread  # noqa: E402
 
@@ -71,19 +71,13 @@ def inst(text: str, cell: str, name: str, nets: dict[str, str]) -> str:
 
 
 def run(deck: str, wd: Path) -> str:
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise FlowError("ngspice not on PATH")
     shutil.copyfile(NG / ".spiceinit", wd / ".spiceinit")
     with open(wd / ".spiceinit", "a") as fh:
         fh.write("\nset num_threads=1\n")
     (wd / "d.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        r = subprocess.run([exe, "-b", "d.cir"], cwd=wd, env=env, capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise FlowError("ngspice timed out after 900 s (kit_liberty_check)") from None
-    return r.stdout + r.stderr
+    return tool_run(["ngspice", "-b", "d.cir"], cell="kit_liberty_check", step="ngspice", log=wd / "ngspice.log",
+                    cwd=wd, env=env, timeout=900).stdout
 
 
 def deck(corner: str, text: str, subj: list[dict]) -> str:
@@ -134,9 +128,6 @@ def sta_delay(lib_path: Path, cell: str, out: str, load_ff: float, slew_s: float
     """(rise, fall) ps of A->out as OpenSTA computes it: the cell driving an output port
     with set_load load_ff and an input transition slew_s (OpenSTA adds the driver pin's
     own capacitance to the net: report_dcalc prints total_output_net_capacitance)."""
-    exe = shutil.which("sta")
-    if not exe:
-        raise FlowError("OpenSTA `sta` not on PATH (needed for the STA column)")
     with tempfile.TemporaryDirectory() as td:
         d = Path(td)
         (d / "t.v").write_text(f"module t(input a, output y);\n  {cell} u1(.A(a), .TE_B(1'b0), .{out}(y));\n"
@@ -146,16 +137,13 @@ def sta_delay(lib_path: Path, cell: str, out: str, load_ff: float, slew_s: float
                                  f"set_load {load_ff / 1000} [get_ports y]\n"
                                  f"set_input_transition {slew_s * 1e9} [get_ports a]\n"
                                  f"report_dcalc -digits 6 -from u1/A -to u1/{out}\n")
-        try:
-            r = subprocess.run([exe, "-no_splash", "-exit", "t.tcl"], cwd=d, capture_output=True,
-                               text=True, timeout=120)
-        except subprocess.TimeoutExpired:
-            raise FlowError("OpenSTA timed out after 120 s (kit_liberty_check)") from None
+        r = tool_run(["sta", "-no_splash", "-exit", "t.tcl"], cell=cell, step="OpenSTA", log=d / "sta.log",
+                     cwd=d, timeout=120)
     got = {}
     for m in re.finditer(r"A ([v^]) -> \w+ ([v^]).*?Delay = ([\d.]+)", r.stdout, re.S):
         got["rise" if m.group(2) == "^" else "fall"] = float(m.group(3)) * 1000
     if set(got) != {"rise", "fall"}:
-        raise FlowError(f"OpenSTA gave no A->{out} delays for {cell}: {r.stdout[-300:]}{r.stderr[-300:]}")
+        raise FlowError(f"OpenSTA gave no A->{out} delays for {cell}: {r.stdout[-600:]}")
     return got["rise"], got["fall"]
 
 
