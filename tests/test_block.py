@@ -193,3 +193,28 @@ def test_runtime(tx4):
     _need(tx4, tx4.sim.get("too_fast"))
     print(f"\n[block tx4] runtime {TIMES['total']:.0f} s on {block.ncores()} cores")
     assert TIMES["total"] < 20 * 60, f"block flow took {TIMES['total']:.0f} s; the CI budget allows ~10 min"
+
+
+def test_sim_plan_refuses_no_period():
+    """An STA that found no period (min_period inf) is one clear error, never a bench
+    with `localparam real P = inf` (Icarus: "Unable to bind parameter `inf'")."""
+    s = block.StaCorner(block.CORNER_TYP, block.FLOW_PERIOD, 0.3, -0.06, float("inf"), [], block.OUT / "x.log")
+    with pytest.raises(FlowError, match="no clock period"):
+        block.sim_plan(s)
+    with pytest.raises(ValueError):
+        block.run_sim(None, None, float("inf"))
+
+
+def test_sim_samples_the_window_ends():
+    """The SDF handed to Icarus moves each checked data pin to one end of its setup/hold
+    window (Icarus ignores TIMINGCHECK): +setup on the setup run, -hold on the hold run."""
+    sdf = ('(CELL (CELLTYPE "c") (INSTANCE u)\n (DELAY (ABSOLUTE (IOPATH CK Y (0.2::0.2) (0.2::0.2))))\n'
+           ' (TIMINGCHECK (SETUP (posedge D) (posedge CK) (0.2:0.2:0.2))'
+           ' (HOLD (negedge D) (posedge CK) (-0.1:-0.1:-0.1))))\n'
+           '(INTERCONNECT v.Y u.D (0.001:0.001:0.001) (0.002:0.002:0.002))\n')
+    su, miss = block.apply_window_skew(sdf, "setup")
+    assert not miss and "(0.2010:0.2010:0.2010) (0.0020:0.0020:0.0020)" in su
+    ho, miss = block.apply_window_skew(sdf, "hold")
+    assert not miss and "(0.0010:0.0010:0.0010) (0.1020:0.1020:0.1020)" in ho
+    _, miss = block.apply_window_skew(sdf.replace("u.D", "w.D"), "hold")
+    assert miss == ["u.D"]

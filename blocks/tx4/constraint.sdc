@@ -13,6 +13,11 @@ create_clock -name clk -period $clk_period [get_ports clk]
 create_generated_clock -name ck4  -source [get_ports clk] -divide_by 2 [get_pins u_div/Q]
 create_generated_clock -name ck4n -source [get_ports clk] -divide_by 2 -invert [get_pins u_div/Q_N]
 create_generated_clock -name ckf  -source [get_ports clk] -divide_by 1 [get_pins u_ckrep/Y]
+# The replica's D0 = 1, D1 = 0: its Y rises with CK and falls with CK. Its Liberty arcs
+# (rising_edge, falling_edge) are non-unate, so without this OpenSTA also times ckf's
+# fall from clk's rise (and its rise from clk's fall), a clock edge that never exists:
+# it made the final stage's setup ~0.025 ns and its hold ~0.1 ns wrong.
+set_sense -type clock -positive -clocks [get_clocks clk] [get_pins u_ckrep/Y]
 set_clock_transition 0.05 [get_clocks clk]
 
 # The parallel word comes from logic clocked by the buffered ck4 (the word clock, as
@@ -32,3 +37,10 @@ set_output_delay 0 -clock clk [get_ports {x_out}]
 set_false_path -from $x_inputs
 set_false_path -to   [get_ports {x_out}]
 set_load 0.01 [all_outputs]
+
+# Pins tied by kit tie cells (nets tie*: the clock buffers' enables, the replica's D0/D1,
+# the chain's enables) never switch. Their arcs are disabled: OpenSTA otherwise takes the
+# tri-state buffers' three_state_disable arc (TE_B -> Y to Z, slew ~0.02 ns) as the min
+# slew of Y, and the early clock at the replica serialiser came out ~0.09 ns too fast
+# (hold pessimism that shifted the whole final-stage window).
+set_disable_timing [get_pins -of_objects [get_nets tie*] -filter "direction == input"]

@@ -23,10 +23,12 @@ Block (hand-instantiated, no synthesis):
 
   clk: the half-rate serial clock (bit rate = 2 / period). Matched clock path:
   clk -> tbuf -> divider (kit dfrbp, Q_N -> D) -> tbuf driver -> ck4 -> first stage CK -> Y
-  clk -> tbuf -> tbuf driver -> FINAL_EXTRA_STAGES tbuf -> replica first-stage sermux
-         (D0=1, D1=0: Y follows CK) -> final sermux CK
+  clk -> tbuf -> tbuf driver -> FINAL_EXTRA_STAGES tbuf (drive FINAL_EXTRA_DRIVE) -> replica
+         first-stage sermux (D0=1, D1=0: Y follows CK) -> final sermux CK
   so the final stage's data and clock differ only by the divider's clk->Q and the
-  extra buffers, which centre the final clock in the half-period window.
+  extra buffer. The final clock edge sits just before its D0 changes (the D1 setup,
+  half a period, sets the rate); the buffer is chosen from the STA (reports/block_tx4.md)
+  so that the hold margin, which no slower clock can restore, stays ~0.1 ns at typ and slow.
   d[0..3] -> 4 kit dfrbpq word registers: those that feed a sermux D1 on ck4,
              those that feed D0 on ck4n (half a word period before each capture)
   two first-stage sermux (ck4) -> final sermux (clk) -> ser
@@ -42,6 +44,7 @@ from __future__ import annotations
 
 import argparse
 import itertools
+import math
 import os
 import random
 import re
@@ -84,6 +87,7 @@ FLOW_PERIOD = float(re.search(r"^set clk_period ([\d.]+)\s*$",
 SIM_PERIOD = FLOW_PERIOD           # the gate-level bench runs at the flow's clock
 CLOCK_STAGES = 1                   # buffers at the head of each matched clock branch
 FINAL_EXTRA_STAGES = 1             # extra buffers delaying the final serialiser's clock
+FINAL_EXTRA_DRIVE = 16             # their drive (our tbuf nearest it), chosen from the STA (reports/block_tx4.md)
 
 
 # ------------------------------------------------------------ environment ----
@@ -313,7 +317,7 @@ def design() -> Design:
     buf("u_ckdrv_a", "ck_a", "ck_a_drv", cdrv)
     prev = "ck_a_drv"
     for i in range(FINAL_EXTRA_STAGES):
-        buf(f"u_ckdly_a{i}", prev, f"ck_a_dly{i}", cbuf)
+        buf(f"u_ckdly_a{i}", prev, f"ck_a_dly{i}", clock_buffer(FINAL_EXTRA_DRIVE))
         prev = f"ck_a_dly{i}"
     rq = first.sequential
     inst(first.name, "u_ckrep", {rq["clock"]: prev, rq["rise"]: tie(1, "u_ckrep/" + rq["rise"]),
@@ -801,8 +805,100 @@ def sdf_to_ps(text: str) -> str:
     return re.sub(r"\((-?[\d.eE+-]*:-?[\d.eE+-]*:-?[\d.eE+-]*)\)", conv, text)
 
 
+WINDOW_SIDES = ("setup", "hold")
+
+
+def _window_skew(text: str, side: str) -> dict[tuple[str, str], list[float]]:
+    """The delay (ns, [rising data, falling data]) to add on each checked data pin so that
+    the simulation samples it at one end of the cell's setup/hold window.
+
+    The Verilog models capture D exactly at the CK edge, and Icarus ignores the SDF's
+    TIMINGCHECKs ($setup/$hold unsupported). Our sermux's window is not at the edge: setup
+    ~0.2 ns, hold ~-0.1 ns (the latch closes before the CK pin's edge). So the plain sim
+    had no setup time (it kept passing ~30 % under the STA limit) and sampled |hold| later
+    than the silicon (data that STA rightly passes, changing just before the CK edge, was
+    captured wrong). Delaying D by `setup` samples at CK - setup (the window's start);
+    delaying it by -hold samples at CK + hold (its end): the IEEE 1364 delayed-data answer to
+    negative timing checks. run_sim runs both; data stable over the window passes both,
+    as in STA. A positive hold would need data moved earlier (impossible with a delay): it
+    is left at the edge, i.e. that end is checked 'hold' ps leniently (kit flops, ~0.02 ns)."""
+    if side not in WINDOW_SIDES:
+        raise ValueError(f"side must be one of {WINDOW_SIDES}, got {side!r}")
+    key = "SETUP" if side == "setup" else "HOLD"
+    out: dict[tuple[str, str], list[float]] = {}
+    for cell in re.split(r"\(CELL\b", text)[1:]:
+        m = re.search(r"\(INSTANCE\s+(\S+?)\)", cell)
+        if not m:
+            continue
+        for h in re.finditer(rf"\({key}\s+\((posedge|negedge)\s+(\S+?)\)\s+\((?:posedge|negedge)\s+\S+?\)\s+"
+                             r"\(([-\d.eE+:]+)\)\)", cell):
+            vals = [float(v) for v in h.group(3).split(":") if v]
+            v = max(vals) if side == "setup" else -max(vals)    # never below the check's own value
+            if v > 0:
+                k = out.setdefault((m.group(1), h.group(2)), [0.0, 0.0])
+                i = 0 if h.group(1) == "posedge" else 1
+                k[i] = max(k[i], v)
+    return out
+
+
+def apply_window_skew(text: str, side: str) -> tuple[str, list[str]]:
+    """The SDF with _window_skew(side) added to the INTERCONNECT delay into each pin;
+    returns the new text and the pins it could not move (no INTERCONNECT into them)."""
+    skew = _window_skew(text, side)
+    done = set()
+
+    def add(m):
+        inst, pin = m.group(2).rsplit(".", 1) if "." in m.group(2) else (None, None)
+        if (inst, pin) not in skew:
+            return m.group(0)
+        done.add((inst, pin))
+        trip = re.findall(r"\(([-\d.eE+:]*)\)", m.group(3))
+        if len(trip) == 1:
+            trip = trip * 2
+        new = ["(" + ":".join(f"{float(p) + extra:.4f}" if p.strip() else "" for p in t.split(":")) + ")"
+               for t, extra in zip(trip, skew[(inst, pin)])]
+        return f"{m.group(1)} {m.group(2)} {' '.join(new)})"
+    text = re.sub(r"(\(INTERCONNECT\s+\S+)\s+(\S+)\s+((?:\([-\d.eE+:]*\)\s*)+)\)", add, text)
+    return text, [f"{i}.{p}" for i, p in sorted(set(skew) - done)]
+
+
+def edge_order(spec: CellSpec, corner: str = CORNER_TYP) -> list[str]:
+    """posedge/negedge in the order the cell's Liberty lists its rising_edge/falling_edge
+    arcs into the output (OpenSTA writes the SDF IOPATHs in that order)."""
+    lib = cell_views(spec)[corner]
+    text = lib.read_text() if lib.is_file() else ""
+    kinds = re.findall(r"timing_type\s*:\s*(rising_edge|falling_edge)", text)
+    return ["posedge" if k == "rising_edge" else "negedge" for k in kinds]
+
+
+def edge_iopaths(text: str, orders: dict[str, list[str]]) -> str:
+    """Give the dual-edge cells' IOPATHs their clock edge.
+
+    OpenSTA writes a serialiser's two CK->Y arcs (rising_edge, falling_edge) as two plain
+    (IOPATH CK Y ...) lines. Icarus annotates a plain IOPATH onto every specify path from CK
+    to Y, so the second line overwrites the first: each CK edge then gets the falling-edge
+    delay (12-20 ps off at typ). Labelled (posedge CK)/(negedge CK), each reaches its own path."""
+    def cell(m):
+        body = m.group(0)
+        ct = re.search(r'\(CELLTYPE\s+"([^"]+)"\)', body)
+        order = orders.get(ct.group(1)) if ct else None
+        if not order:
+            return body
+        seen: dict[tuple[str, str], int] = {}
+
+        def io(mm):
+            key = (mm.group(2), mm.group(3))
+            n = seen.get(key, 0)
+            seen[key] = n + 1
+            return f"{mm.group(1)}({order[n]} {mm.group(2)}) {mm.group(3)}" if n < len(order) else mm.group(0)
+        return re.sub(r"(\(IOPATH\s+)([A-Za-z_]\w*)\s+(\S+)", io, body)
+    return re.sub(r"\(CELL\b.*?(?=\(CELL\b|\Z)", cell, text, flags=re.S)
+
+
 def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
             netlist: Path | None = None, simdir: Path | None = None) -> SimResult:
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise ValueError(f"run_sim: clock period must be a finite number of ns > 0, got {period!r}")
     iverilog, vvp = need("iverilog"), need("vvp")
     netlist = netlist or RESULTS / "6_final.v"
     simdir = simdir or OUT / "sim"
@@ -829,17 +925,37 @@ def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
         dst = mdir / m.name
         dst.write_text(ps_timescale(m.read_text()))
         srcs.append(dst)
-    if sdf:
-        sdf_ps = simdir / "block_ps.sdf"
-        sdf_ps.write_text(sdf_to_ps(sdf.read_text()))
-        (simdir / "tb.v").write_text(tb.replace(str(sdf), str(sdf_ps)))
-    vvp_out = simdir / "tb.vvp"
-    log = simdir / "iverilog.log"
+    if not sdf:
+        return _sim_once(d, simdir, tb, srcs, words, chain_in, nchain, nwords, "")
+    # one run per end of the setup/hold window (see _window_skew); the worse one is the result
+    runs = []
+    for end in WINDOW_SIDES:
+        skewed, unmoved = apply_window_skew(sdf.read_text(), end)
+        if unmoved:
+            raise FlowError(f"{sdf}: {end} check on {', '.join(unmoved)} with no INTERCONNECT to delay; "
+                            "the gate-level sim cannot sample those pins where STA does")
+        skewed = edge_iopaths(skewed, {s.name: edge_order(s) for s in serialisers()})
+        sdf_ps = simdir / f"block_ps_{end}.sdf"
+        sdf_ps.write_text(sdf_to_ps(skewed))
+        tb_end = simdir / f"tb_{end}.v"
+        tb_end.write_text(tb.replace(str(sdf), str(sdf_ps)))
+        runs.append(_sim_once(d, simdir, tb_end, [tb_end] + srcs[1:], words, chain_in, nchain, nwords, end))
+    worst = max(runs, key=lambda r: (not r.ok, r.bit_errors, len(r.chain_errors)))
+    return worst
+
+
+def _sim_once(d: Design, simdir: Path, tb: str | Path, srcs: list[Path], words: list[int], chain_in: list[str],
+              nchain: int, nwords: int, side: str) -> SimResult:
+    """Compile and run one bench (side: the window end its SDF samples, "" without SDF)."""
+    iverilog, vvp = need("iverilog"), need("vvp")
+    sfx = f"_{side}" if side else ""
+    vvp_out = simdir / f"tb{sfx}.vvp"
+    log = simdir / f"iverilog{sfx}.log"
     r = _run([iverilog, "-g2012", "-gspecify", "-ginterconnect", "-o", str(vvp_out), "-s", "tb",
               *map(str, srcs)], log, simdir)
     if r.returncode != 0:
         raise FlowError(f"iverilog failed; see {log}:\n{_tail(log)}")
-    slog = simdir / "sim.log"
+    slog = simdir / f"sim{sfx}.log"
     _run([vvp, "-n", str(vvp_out)], slog, simdir, timeout=900)
     text = slog.read_text(errors="replace")
     ser = [ln.split()[2] for ln in text.splitlines() if ln.startswith("SER ")]
@@ -877,7 +993,11 @@ def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
 def sim_plan(typ: StaCorner) -> list[tuple[str, float, bool]]:
     """(label, clk period ns, must pass): the flow's period; 5 % above the typ STA limit
     (SDF is typ); 30 % below it, where the serial stream must break (the SDF delays
-    are really in the simulation)."""
+    are really in the simulation). No finite STA limit (no period met timing) is one
+    error here, never a period of inf/nan handed to the bench."""
+    if not (math.isfinite(typ.min_period) and typ.min_period > 0):
+        raise FlowError(f"STA at {typ.corner} found no clock period that meets timing (min period "
+                        f"{typ.min_period}); see {typ.report}. Fix the block timing before the gate-level sim")
     return [("flow", FLOW_PERIOD, True),
             ("typ_limit", round(typ.min_period * 1.05, 3), True),
             ("too_fast", round(typ.min_period * 0.7, 3), False)]
