@@ -2,14 +2,14 @@
 
 `make block` (or `python -m flintmux.block`) runs the block from nothing. `tests/test_block.py` runs the same steps in `make check`.
 Everything it writes goes under `build/block/tx4/`, and none of it is committed.
-These figures come from one run on 2 cores (`taskset -c 0,1`), ORFS on ihp-sg13g2,
-Dec 2026, with the cells and Liberty in the work tree at that time.
+These figures come from one run on 2 cores (`taskset -c 6,7`), ORFS on ihp-sg13g2,
+16 Dec 2026 (after the sermux CK-cap, NAND/NOR tbuf_16 and Liberty-convention redesigns), with the cells and Liberty in the work tree at that time.
 
 ## What the block is
 
 ```
 clk -> tbuf_4 -> divider (sg13g2_dfrbp_1, Q_N->D) -> tbuf_16 -> ck4 -> 2 x sermux_1 (first stage)
-clk -> tbuf_4 -> tbuf_16 -> tbuf_4 -> replica sermux_1 (D0=1, D1=0) -> ckf -> sermux_2 (final) -> ser
+clk -> tbuf_4 -> tbuf_16 -> tbuf_16 -> replica sermux_1 (D0=1, D1=0) -> ckf -> sermux_2 (final) -> ser
 d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on ck4n = divider Q_N)
 ```
 
@@ -19,8 +19,19 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
 - **Matched clock path.** The final stage's clock path copies the data path cell for cell. It
   uses the same head buffer, the same driver and a replica first-stage serialiser whose Y
   follows CK. The only part that does not cancel is the divider's clk->Q. One extra
-  `tbuf_4` (`FINAL_EXTRA_STAGES = 1`) centres the final clock in the half-period
-  window. At typ 1.0 ns the setup and hold margins were both 0.05 ns.
+  buffer (`FINAL_EXTRA_STAGES = 1`, drive `FINAL_EXTRA_DRIVE = 16`, i.e. a `tbuf_16`) sets
+  where the final clock edge falls. In STA's phase the final CK edge comes just before D0
+  changes: the D1 setup, half a period, limits the rate, and the D0 hold margin does not
+  depend on the period. A hold failure cannot be fixed by slowing the clock, so the stage
+  is chosen to leave about 0.1 ns of hold at every corner: **+0.129 ns typ, +0.097 ns slow
+  and +0.094 ns fast**.
+  - With a `tbuf_4` (the old choice) the new cells gave hold -0.061 ns typ and -0.105 ns slow.
+    About 0.04 ns of that was real and the rest was the STA artefact described below.
+  - With no stage (`FINAL_EXTRA_STAGES = 0`) the clock comes about 0.1 ns earlier than with
+    the `tbuf_16`, which costs about 0.2 ns of period for hold margin the block does not need.
+  - The tbuf_16 redesign made the drivers load-sensitive: 72 ps faster on the loaded ck4
+    net but only 27 ps faster on the light replica branch. The branches therefore no longer
+    cancel exactly, and the delay stage was re-chosen from the STA rather than computed.
 - **Every row cell appears at least once.** An exercise chain is generated from `library.CELLS`:
   x_in -> tinv_1 -> tinv_4 -> tinv_16 -> tbuf_1 -> tbuf_4 -> tbuf_16 -> mux2ti_1/2/4 ->
   mux2tg_1/2/4 -> sermux_1 -> sermux_2 -> x_out. Tri-state enables are tied to their
@@ -29,28 +40,28 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
   and a test adds a fake cell to prove it.
 - **Netlist.** The netlist is hand-instantiated and written by `flintmux/block.py`. ORFS gets it
   through `SYNTH_NETLIST_FILES`, so Yosys is skipped. Every instance is `dont_touch`.
-- **Instances.** 41 logic instances: our cells 23 (sermux_1 x4, sermux_2 x2, tbuf_4 x4,
-  tbuf_16 x3, and one each of the other 10 cells); kit dfrbp_1 x1, dfrbpq_1 x4,
+- **Instances.** 44 instances: our cells 23 (sermux_1 x4, sermux_2 x2, tbuf_4 x3,
+  tbuf_16 x4, and one each of the other 10 cells); kit dfrbp_1 x1, dfrbpq_1 x4,
   tielo x12, tiehi x1.
 
 ## Results
 
 | check | result |
 |---|---|
-| ORFS route | 0 DRT violations. Wirelength 1675 um, 283 vias |
-| Area / utilisation | 1254 um² of standard cells, 13 % of the 100 x 100 um core. Die 150 x 150 um, because the platform's PDN ring needs a core of about 100 um or more |
+| ORFS route | 0 DRT violations. Wirelength 1212 um, 235 vias |
+| Area / utilisation | 1501 um² of standard cells, 15 % of the 100 x 100 um core. Die 150 x 150 um, because the platform's PDN ring needs a core of about 100 um or more |
 | Kit DRC, `run_drc.py --no_density`, on the merged `6_final.gds` | **0** (counted from the `.lyrdb`) |
 | Kit LVS, `run_lvs.py --run_mode=deep`, against `write_cdl -include_fillers` plus kit CDL plus our hand CDLs | **match**. The test also swaps the final serialiser's D0/D1 in the CDL and LVS then reports a mismatch |
-| Abutment in the routed rows | 6 of our cells sit directly against a kit logic cell, 4 against one of our cells and 26 against a kit fill cell, in both N and FS orientations. DRC is clean |
-| Gate-level simulation (Icarus, routed `6_final.v`, our and the kit's Verilog, typ SDF from OpenSTA) | 64 words (256 bits) come out correct at clk 1.5 ns (1.33 Gb/s) and at 0.94 ns (2.13 Gb/s, 5 % above the typ STA limit). At 0.627 ns (30 % under the limit) 15 bit errors appear, which shows the SDF delays are really in the simulation. The exercise chain gives x_out equal to the library functions for all 8 input combinations. A netlist with the final D0/D1 swapped fails |
+| Abutment in the routed rows (counted on the previous run; not re-counted after the redesigns) | 6 of our cells sit directly against a kit logic cell, 4 against one of our cells and 26 against a kit fill cell, in both N and FS orientations. DRC is clean |
+| Gate-level simulation (Icarus, routed `6_final.v`, our and the kit's Verilog, typ SDF from OpenSTA, each bench run twice: data sampled at the setup end and at the hold end of every cell's window, see below) | 64 words (256 bits) come out correct at clk 1.5 ns (1.33 Gb/s) and at 0.840 ns (2.38 Gb/s, 5 % above the typ STA limit). At 0.56 ns (30 % under the limit) 44 bit errors appear, which shows the SDF delays are really in the simulation. A sweep of the same bench finds the first errors between 0.70 and 0.65 ns, so STA is about 15 % conservative against the typ SDF. The exercise chain gives x_out equal to the library functions for all 8 input combinations. A netlist with the final D0/D1 swapped fails |
 
 ### STA (OpenSTA, routed SPEF, our Liberty plus the kit Liberty, propagated clocks)
 
 | corner | setup WNS at clk 1.5 ns | hold WNS | min clk period (sweep) | **max serial bit rate** |
 |---|---|---|---|---|
-| typ 1.20 V 25 C | +0.302 ns | +0.050 ns | 0.896 ns | **2.23 Gb/s** |
-| slow 1.08 V 125 C | +0.056 ns | +0.068 ns | 1.387 ns | **1.44 Gb/s** |
-| fast 1.32 V -40 C (information only; typ SPEF) | +0.460 ns | +0.036 ns | 0.580 ns | 3.45 Gb/s |
+| typ 1.20 V 25 C | +0.350 ns | +0.129 ns | 0.800 ns | **2.50 Gb/s** |
+| slow 1.08 V 125 C | +0.100 ns | +0.097 ns | 1.300 ns | **1.54 Gb/s** |
+| fast 1.32 V -40 C (information only; typ SPEF) | +0.488 ns | +0.094 ns | 0.524 ns | 3.81 Gb/s |
 
 - **How the sweep works.** It re-creates `clk` and bisects for the smallest period with no
   setup, hold or min-pulse-width violation. The generated clocks ck4, ck4n and ckf follow
@@ -59,21 +70,38 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
   of margin.
 - **Limiting path** (the same at every corner). It runs from first stage `u_ser_b` (launched on
   ck4 rise) to the final stage's D1, captured on the falling edge of ckf: a half-period path.
-  At slow: ck4 latency 0.837 + CK->Y (fall) 0.414 must meet ckf fall latency 0.846 +
-  T/2 - setup 0.287. The hold side is `u_ser_a` -> final D0: CK->Y (rise) 0.215, hold -0.034,
-  margin 0.068 ns.
+  - At slow: ck4 latency 0.901 + CK->Y (fall) 0.318 must meet ckf fall latency 0.924 +
+    T/2 - setup 0.354.
+  - At typ: 0.576 + 0.195 against 0.586 + T/2 - 0.214.
+  - The hold side is `u_ser_a` -> final D0. Its margin does not depend on the period.
+- **Two STA corrections in `blocks/tx4/constraint.sdc`.** Both changed the figures.
+  - *Tied pins are `set_disable_timing`.* These are the pins on the `tie*` nets: the tbuf
+    enables, the replica's D0/D1 and the chain's enables. OpenSTA took the tbufs'
+    three_state_disable arc (TE_B -> Y to Z, slew ~0.02 ns) as the minimum slew of a driving
+    Y. The early clock at the replica (0.02 ns slew instead of 0.21 ns) came out up to
+    0.085 ns off, so the min and max clocks of ckf differed by 0.13 ns.
+  - *`set_sense -type clock -positive` on `u_ckrep/Y`.* The replica's Liberty arcs are
+    non-unate (rising_edge and falling_edge, both senses). OpenSTA therefore also timed ckf's
+    fall from a clk *rise* (shown as `^ clk` at T/2), an edge that does not exist, and this
+    cost 0.025 ns of D1 setup at typ.
 - **clk -> ser.** `ser` is left unconstrained because it feeds the line driver. Its arrival is
-  0.75 ns after a clk rise and 0.95 ns after a fall (typ), and 1.20 / 1.51 ns (slow).
+  0.79 to 1.57 ns after a clk edge at typ (the min and max of `find_timing_paths`), and 1.27 to 2.06 ns at slow.
 
 ## Runtime (2 cores)
 
 | step | s |
 |---|---|
-| ORFS, netlist -> `6_final.gds` | 61-70 |
-| kit DRC (`--mp=2`) | 59-71 (up to 175 while other jobs loaded the machine) |
-| kit LVS (deep) | 6-8 |
-| STA typ + slow (with sweep), 3 gate-level sims | < 2 |
-| **`pytest tests/test_block.py`, all 15 tests** | **133 (2 min 13 s)** |
+| ORFS, netlist -> `6_final.gds` | 84-123 |
+| kit DRC (`--mp=2`) | 81 |
+| kit LVS (deep) | 9 |
+| STA typ + slow (with sweep), 3 gate-level sims (x2 window ends) | < 2 |
+| **`pytest tests/test_block.py`, all 17 tests** | **184 (3 min 4 s); fixture total 175 s** |
+
+`test_runtime` asserts only that the whole fixture (flow, DRC, LVS, STA, sims) takes less than
+20 min of wall time. After the redesigns it failed only because `_need(... "too_fast")`
+found no simulation: the STA found no period, so the sims never ran. At 175 s it has a wide
+margin. It fails from machine load alone only if the machine is slowed more than 6 times
+(DRC once took 175 s under load).
 
 ## Flow settings and the ORFS traps found (`blocks/tx4/`)
 
@@ -92,6 +120,31 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
 - `FILL_CELLS` is set to fill cells only, following FLOW_NOTES.
 - `PLACE_DENSITY 0.70` packs the cells, so our cells really abut kit cells.
   `DONT_BUFFER_PORTS=1`, `GPL_TIMING_DRIVEN=0`.
+- **Why STA and the gate-level simulation disagreed, and the fix** (`flow.py`: `_window_skew`,
+  `edge_iopaths`).
+  - *Timing checks.* Icarus ignores SDF TIMINGCHECKs ("TIMINGCHECK not supported"), and the
+    Verilog models capture D exactly at the CK edge. Our sermux's window is not at the edge:
+    setup about 0.2 ns, hold about -0.1 ns, because the latch closes before the CK pin's
+    edge. So the plain simulation sampled |hold| later than STA does, and data that STA
+    rightly passed (changing just before the CK edge) was captured wrong. That was the 68
+    bit errors seen at the typ limit with `FINAL_EXTRA_STAGES = 0`. It also had no setup
+    time at all, so it still passed about 30 % under the STA limit, and
+    `test_gate_level_sim_sees_timing` would have failed.
+  - *The window fix.* Each bench now runs twice. The SDF handed to Icarus adds +setup
+    (setup run) or -hold (hold run, negative holds only) to the INTERCONNECT into every
+    checked data pin, per data transition. The model then samples at CK - setup or at
+    CK + hold: the two ends of the window STA checks. This is IEEE 1364's delayed-data
+    treatment of negative timing checks. A pin with a check and no INTERCONNECT is an error.
+  - *Edges on IOPATHs.* OpenSTA writes a serialiser's two CK->Y arcs as two plain
+    `(IOPATH CK Y ...)`. Icarus puts a plain IOPATH on every CK->Y specify path, so the
+    second line (the falling-edge delay) overwrote the first, an error of 12-20 ps at typ.
+    The lines are now labelled `(posedge CK)` / `(negedge CK)` in the Liberty's arc order.
+    A 5-line Icarus case confirmed both behaviours.
+  - *Interconnect.* Interconnect delays were already in (`-ginterconnect`, SPEF-based
+    INTERCONNECT of 0-9 ps) and were not the cause.
+  - *No period.* An STA with no period (min_period inf) is now one FlowError in `sim_plan`,
+    and `run_sim` refuses a non-finite period with a ValueError. Before, it reached the bench
+    as `localparam real P = inf`.
 - Icarus rounds SDF-annotated delays to whole time units. The bench, the netlist and
   copies of all cell models therefore run at `timescale 1ps/1ps`, with the SDF rewritten in
   ps and `-ginterconnect`. In ns units every delay became 0 and the simulation was
@@ -120,6 +173,13 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
 ## Not done / open
 
 - Only the typ corner is simulated with SDF. The slow corner is covered by STA.
-- `FINAL_EXTRA_STAGES` was tuned once, by hand, at typ. If the cells' timing changes, the
-  STA sweep shows the effect, and the hold margin (0.05 ns typ, 0.036 ns fast) is the
-  thing to watch.
+- The delay stage (`FINAL_EXTRA_DRIVE = 16`) was chosen by hand from three STA runs
+  (tbuf_4, none, tbuf_16). If the cells' timing changes, the STA sweep shows the effect.
+  The final-stage hold margin (0.129 ns typ, 0.097 ns slow, 0.094 ns fast) is the thing to
+  watch.
+- No dummy load was added to equalise the two tbuf_16 drivers: ck4 carries about 0.3 pF and
+  ck_a_drv about 0.02 pF. Matching them would also need the replica's output load
+  (sermux_2 CK, 73 fF) to match the first stage's (a D pin, 6 fF). With only one stage of
+  choice left, the rest was balanced from the STA.
+- Positive holds (the kit flops, about 0.02 ns) are not moved in the simulation, because
+  that would need a negative delay. That end of their window is checked leniently.
