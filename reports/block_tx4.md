@@ -26,9 +26,12 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
   is chosen to leave about 0.1 ns of hold at every corner: **+0.129 ns typ, +0.097 ns slow
   and +0.094 ns fast**.
   - With a `tbuf_4` (the old choice) the new cells gave hold -0.061 ns typ and -0.105 ns slow.
-    About 0.04 ns of that was real and the rest was the STA artefact described below.
-  - With no stage (`FINAL_EXTRA_STAGES = 0`) the clock comes about 0.1 ns earlier than with
-    the `tbuf_16`, which costs about 0.2 ns of period for hold margin the block does not need.
+    With the tied-pin STA fix below (before the clock-sense fix) it was still -0.018 ns typ
+    and -0.035 ns slow. That part is real: the tbuf_4 is too slow into the replica's 73 fF CK.
+  - With no stage (`FINAL_EXTRA_STAGES = 0`) the clock comes earlier still. This is an
+    estimate, not re-run after the STA fixes: a tbuf_16 into 73 fF is about 0.11 ns. The hold
+    margin would grow further and the half-period D1 setup would lose the same amount,
+    about 0.2 ns of period.
   - The tbuf_16 redesign made the drivers load-sensitive: 72 ps faster on the loaded ck4
     net but only 27 ps faster on the light replica branch. The branches therefore no longer
     cancel exactly, and the delay stage was re-chosen from the STA rather than computed.
