@@ -24,8 +24,12 @@ set_clock_transition 0.05 [get_clocks clk]
 # the word registers see it at u_word0/CLK): min = an upstream flop's clk->Q.
 set_input_delay -max [expr {0.2 * $clk_period}] -clock ck4 -reference_pin [get_pins u_word0/CLK] [get_ports {d[*]}]
 set_input_delay -min 0.15 -clock ck4 -reference_pin [get_pins u_word0/CLK] [get_ports {d[*]}]
-# ser feeds the line driver, not a register: it has no output delay (an unconstrained
-# output); its quality is the eye (bench/), and flintmux.block reports clk -> ser.
+# ser carries one bit per half period of ckf: a bit launched at one edge of ckf must be
+# at the pin by the next edge, where the line driver's next bit starts. Without this the
+# STA sweep accepted periods whose CK->Y exceeds a bit time, which the gate-level
+# simulation (inertial path delays) cannot follow and a bit-time sampler could not use.
+set_output_delay 0 -clock ckf [get_ports ser]
+set_output_delay 0 -clock ckf -clock_fall -add_delay [get_ports ser]
 set_input_delay  0 -clock clk [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 

@@ -86,6 +86,7 @@ FLOW_PERIOD = float(re.search(r"^set clk_period ([\d.]+)\s*$",
                               (BLOCK_DIR / "constraint.sdc").read_text(), re.M).group(1))   # ns, clk
 SIM_PERIOD = FLOW_PERIOD           # the gate-level bench runs at the flow's clock
 CLOCK_STAGES = 1                   # buffers at the head of each matched clock branch
+CHAIN_SETTLE_NS = 6.0             # ns the bench adds per chain vector: the static chain settles
 FINAL_EXTRA_STAGES = 1             # extra buffers delaying the final serialiser's clock
 FINAL_EXTRA_DRIVE = 16             # their drive (our tbuf nearest it), chosen from the STA (reports/block_tx4.md)
 
@@ -774,16 +775,18 @@ module tb;
         k = k + 1;
       end
     end
-    // exercise chain: every input combination, held 8 clk periods (4 ck4 periods)
+    // exercise chain: every input combination, held 8 clk periods (4 ck4 periods) plus the
+    // static chain's settling time (it is a false path in STA: delay cells included, it
+    // takes ~3.5 ns at typ, more than 8 periods at the typ limit)
     for (i = 0; i < %(nchain)s; i = i + 1) begin
       {x_in%(side_list)s} = i;
-      #(8 * P);
+      #(8 * P + %(chain_settle)s);
       $display("CHAIN %%b %%b", i[%(nchain_bits)s:0], x_out);
     end
     $display("DONE");
     $finish;
   end
-  initial #((%(nw)s + 60) * 2 * P + %(nchain)s * 8 * P) begin $display("TIMEOUT"); $finish; end
+  initial #((%(nw)s + 60) * 2 * P + %(nchain)s * (8 * P + %(chain_settle)s)) begin $display("TIMEOUT"); $finish; end
 endmodule
 """
 
@@ -909,7 +912,7 @@ def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
     chain_in = ["x_in"] + side
     nchain = 2 ** len(chain_in)
     tb = TB % dict(
-        top=TOP, period=f"{period * 1000:.1f}", words=simdir / "words.txt", nw=nwords, nw1=nwords - 1,
+        top=TOP, period=f"{period * 1000:.1f}", chain_settle=f"{CHAIN_SETTLE_NS * 1000:.1f}", words=simdir / "words.txt", nw=nwords, nw1=nwords - 1,
         side_regs="".join(f"\n  reg {p} = 0;" for p in side),
         side_conns="".join(f", .{p}({p})" for p in side),
         side_list="".join(f", {p}" for p in side), nchain=nchain, nchain_bits=len(chain_in) - 1,

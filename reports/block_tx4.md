@@ -5,6 +5,18 @@ Everything it writes goes under `build/block/tx4/`, and none of it is committed.
 These figures come from one run on 2 cores (`taskset -c 6,7`), ORFS on ihp-sg13g2,
 16 Dec 2026 (after the sermux CK-cap, NAND/NOR tbuf_16 and Liberty-convention redesigns), with the cells and Liberty in the work tree at that time.
 
+
+**Update, 16 Dec 2026 14:50 (buffered-CK serialiser, commit after 21ad2cc).** `python -m flintmux.block`:
+DRC 0, LVS match, STA min period 0.597 ns typ (3.35 Gb/s) / 0.935 ns slow (2.14 Gb/s), hold +0.099 / +0.147 ns;
+gate-level sim 0 bit errors at 1.5 ns and at 0.627 ns, 76 errors at 0.418 ns. Two changes made it so:
+- `ser` now has an output delay of 0 against both edges of ckf (`constraint.sdc`): a bit launched at one
+  ckf edge must reach the pin by the next. Without it the sweep accepted 0.466 ns, where the final
+  serialiser's CK->ser (~0.25 ns into the port load) exceeds the 0.233 ns bit time; Icarus's inertial
+  path delays then swallowed every output event (ser stayed X), and a bit-time sampler could not use it either.
+- the exercise chain holds each vector 8 periods plus `CHAIN_SETTLE_NS` = 6 ns: the chain is a false path,
+  and with the delay cells (dly8 + dly4 + dly2 ~2.2 ns) it no longer settled within 8 periods of 0.489 ns.
+The figures below the table were measured before these two changes unless marked.
+
 ## What the block is
 
 ```
@@ -56,15 +68,15 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
 | Kit DRC, `run_drc.py --no_density`, on the merged `6_final.gds` | **0** (counted from the `.lyrdb`) |
 | Kit LVS, `run_lvs.py --run_mode=deep`, against `write_cdl -include_fillers` plus kit CDL plus our hand CDLs | **match**. The test also swaps the final serialiser's D0/D1 in the CDL and LVS then reports a mismatch |
 | Abutment in the routed rows (counted on the previous run; not re-counted after the redesigns) | 6 of our cells sit directly against a kit logic cell, 4 against one of our cells and 26 against a kit fill cell, in both N and FS orientations. DRC is clean |
-| Gate-level simulation (Icarus, routed `6_final.v`, our and the kit's Verilog, typ SDF from OpenSTA, each bench run twice: data sampled at the setup end and at the hold end of every cell's window, see below) | 64 words (256 bits) come out correct at clk 1.5 ns (1.33 Gb/s) and at 0.840 ns (2.38 Gb/s, 5 % above the typ STA limit). At 0.56 ns (30 % under the limit) 44 bit errors appear, which shows the SDF delays are really in the simulation. A sweep of the same bench finds the first errors between 0.70 and 0.65 ns, so STA is about 15 % conservative against the typ SDF. The exercise chain gives x_out equal to the library functions for all 8 input combinations. A netlist with the final D0/D1 swapped fails |
+| Gate-level simulation (Icarus, routed `6_final.v`, our and the kit's Verilog, typ SDF from OpenSTA, each bench run twice: data sampled at the setup end and at the hold end of every cell's window, see below) | 64 words (256 bits) come out correct at clk 1.5 ns (1.33 Gb/s) and at 0.627 ns (3.19 Gb/s, 5 % above the typ STA limit). At 0.418 ns (30 % under the limit) 76 bit errors appear, which shows the SDF delays are really in the simulation. (A sweep before the buffered serialiser and the ser output constraint found the first errors between 0.70 and 0.65 ns.) The exercise chain gives x_out equal to the library functions for all 8 input combinations. A netlist with the final D0/D1 swapped fails |
 
 ### STA (OpenSTA, routed SPEF, our Liberty plus the kit Liberty, propagated clocks)
 
 | corner | setup WNS at clk 1.5 ns | hold WNS | min clk period (sweep) | **max serial bit rate** |
 |---|---|---|---|---|
-| typ 1.20 V 25 C | +0.350 ns | +0.129 ns | 0.800 ns | **2.50 Gb/s** |
-| slow 1.08 V 125 C | +0.100 ns | +0.097 ns | 1.300 ns | **1.54 Gb/s** |
-| fast 1.32 V -40 C (information only; typ SPEF) | +0.488 ns | +0.094 ns | 0.524 ns | 3.81 Gb/s |
+| typ 1.20 V 25 C | +0.452 ns | +0.099 ns | 0.597 ns | **3.35 Gb/s** |
+| slow 1.08 V 125 C | +0.283 ns | +0.147 ns | 0.935 ns | **2.14 Gb/s** |
+| fast 1.32 V -40 C (information only; typ SPEF; before the buffered serialiser, not re-run) | +0.488 ns | +0.094 ns | 0.524 ns | 3.81 Gb/s |
 
 - **How the sweep works.** It re-creates `clk` and bisects for the smallest period with no
   setup, hold or min-pulse-width violation. The generated clocks ck4, ck4n and ckf follow
