@@ -122,7 +122,7 @@ def test_expression_reader():
     assert V.evaluate("(!S&A0) | (S&A1)", dict(S=1, A0=0, A1=1)) == 1
     assert V.evaluate("A' B + C", dict(A=0, B=1, C=0)) == 1
     assert V.evaluate("A ^ B", dict(A=1, B=1)) == 0
-    with pytest.raises(Exception, match="unknown name"):
+    with pytest.raises(Exception, match="'Q', which is not an input"):
         V.evaluate("A & Q", dict(A=1))
 
 

@@ -57,6 +57,7 @@ from pathlib import Path
 
 from flintmux import usable_cpus
 from flintmux.errors import FlowError
+from flintmux.logic import Expr
 from flintmux.layout.library import CELLS, CellSpec
 from flintmux.layout.template import ROOT
 
@@ -173,74 +174,17 @@ def _enable_tie(spec: CellSpec, pin: str) -> int:
     raise FlowError(f"{spec.name}: no level of {pin} enables its output ({spec.three_state})")
 
 
-_TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
-
 def pins_of(expr: str) -> set[str]:
-    return {m.group(1) for m in _TOK.finditer(expr) if m.group(1)}
+    return Expr(expr).pins()
 
 
 def evaluate(expr: str, values: dict[str, int], default: int | None = None) -> int:
-    """A Liberty function (! ' & * space | + ^ parentheses, 0 1) at given pin values.
-    Precedence: ! and ' first, then AND (& * or juxtaposition), then ^, then |."""
-    toks = [m.group(0).strip() for m in _TOK.finditer(expr) if m.group(0).strip()]
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def atom():
-        t = take() if peek() is not None else None
-        if t == "!":
-            v = 1 - atom()
-        elif t == "(":
-            v = orx()
-            if take() != ")":
-                raise FlowError(f"unbalanced parentheses in '{expr}'")
-        elif t in ("0", "1"):
-            v = int(t)
-        elif t and re.fullmatch(r"[A-Za-z_]\w*", t):
-            if t not in values and default is None:
-                raise FlowError(f"function '{expr}' needs pin {t}")
-            v = int(values.get(t, default)) & 1
-        else:
-            raise FlowError(f"cannot read function '{expr}' (at {t!r})")
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def andx():
-        v = atom()
-        while peek() is not None and peek() not in ("|", "+", "^", ")"):
-            if peek() in ("&", "*"):
-                take()
-            v &= atom()
-        return v
-
-    def xorx():
-        v = andx()
-        while peek() == "^":
-            take()
-            v ^= andx()
-        return v
-
-    def orx():
-        v = xorx()
-        while peek() in ("|", "+"):
-            take()
-            v |= xorx()
-        return v
-
-    v = orx()
-    if pos != len(toks):
-        raise FlowError(f"cannot read function '{expr}' (trailing {toks[pos]!r})")
-    return v
+    """A Liberty function at given pin values; pins not in `values` take `default`
+    (an error when it is None)."""
+    e = Expr(expr)
+    if default is not None:
+        values = {**{p: default for p in e.pins()}, **values}
+    return e(values)
 
 
 @dataclass

@@ -28,88 +28,14 @@ from pathlib import Path
 
 from flintmux.views import libread as L
 from flintmux.errors import FlowError
+from flintmux.logic import Expr
 from flintmux.tools import run
 
 # ----------------------------------------------------------------- Liberty expressions
-_TOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()])")
-
-
-def _tokens(expr: str) -> list[str]:
-    out, pos = [], 0
-    expr = expr.strip()
-    while pos < len(expr):
-        m = _TOK.match(expr, pos)
-        if not m:
-            raise FlowError(f"Liberty expression {expr!r}: cannot read from {expr[pos:]!r}")
-        out.append(m.group(1))
-        pos = m.end()
-        while pos < len(expr) and expr[pos].isspace():
-            pos += 1
-    return out
-
-
 def evaluate(expr: str, values: dict[str, int]) -> int:
-    """Value (0/1) of a Liberty boolean expression: ! ' (not), & * or juxtaposition (and),
-    | + (or), ^ (xor), parentheses, 0, 1. An unknown name is an error."""
-    toks = _tokens(expr)
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def or_():
-        v = xor_()
-        while peek() in ("|", "+"):
-            take()
-            v = xor_() | v
-        return v
-
-    def xor_():
-        v = and_()
-        while peek() == "^":
-            take()
-            v ^= and_()
-        return v
-
-    def and_():
-        v = unary()
-        while peek() is not None and peek() not in ("|", "+", "^", ")"):
-            if peek() in ("&", "*"):
-                take()
-            v = unary() & v
-        return v
-
-    def unary():
-        if peek() == "!":
-            take()
-            return 1 - unary()
-        t = take() if peek() is not None else None
-        if t == "(":
-            v = or_()
-            if take() != ")":
-                raise FlowError(f"Liberty expression {expr!r}: unbalanced parenthesis")
-        elif t in ("0", "1"):
-            v = int(t)
-        elif t and re.match(r"[A-Za-z_]", t):
-            if t not in values:
-                raise FlowError(f"Liberty expression {expr!r}: unknown name {t}")
-            v = values[t]
-        else:
-            raise FlowError(f"Liberty expression {expr!r}: unexpected {t!r}")
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    v = or_()
-    if pos != len(toks):
-        raise FlowError(f"Liberty expression {expr!r}: trailing {toks[pos:]}")
-    return v
+    """Value (0/1) of a Liberty boolean expression (flintmux.logic.Expr: ! ' & * | + ^,
+    parentheses, 0, 1). An unknown name is an error."""
+    return Expr(expr)(values)
 
 
 # ----------------------------------------------------------------- Liberty arcs
