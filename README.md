@@ -74,19 +74,26 @@ compares the LEF alone).
       errors.py conditions.py logic.py   foundation: FlowError, corners and table axes, Liberty functions
       layout/                layer 1: tech (rules, layers), template, draw (klayout.db primitives, RowCell
                              canvas), generators/ (one per cell family: place / route / add_pins),
-                             library (the cell list), vectors (functional stimuli), build (GDS)
+                             library (the cell list), vectors (functional stimuli), build (GDS),
+                             slicecell (the pad-pitch slice frame)
       verify/                layer 2: kit (kit DRC, kit LVS, Magic extraction), funcsim (extracted SPICE
                              vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog),
                              crossviews (Liberty arcs vs specify, Liberty function vs Verilog),
-                             unmet (the unmet list and its goal checks)
-      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, release (bundle)
+                             unmet (the unmet list and its goal checks), slices/slicebench (slice
+                             LVS without devices, decap/tie/swing-reference DC benches)
+      views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, slicesheet, release (bundle)
       char/                  layer 3: core (our ngspice characterization -> views.liberty), prbs
-      block/                 layer 4: flow (the tx4 block through ORFS, DRC, LVS, STA, SDF sim)
+      block/                 layer 4: flow (the tx4 block through ORFS, DRC, LVS, STA, SDF sim),
+                             padstack (the slice column beside a kit IO pad, klayout.db)
       tools.py               foundation: every external tool call (timeout, log, one error line)
       __main__.py            the command line on top: python -m flintmux {build,drc,lvs,sim}
     lib/flintmux.mk          the ORFS include (LEF, GDS, Liberty, CDL for a design's config.mk)
     cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
+
+Liberty is read by our own `views/libread.py` (and `views/liberty.py` for our tables): the
+maintained `liberty-parser` package has not been evaluated against our tests yet (issue 15
+stays open for it), so no second reader was added.
 
 ## Template (statement of work item 1)
 
