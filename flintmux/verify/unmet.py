@@ -353,8 +353,17 @@ def measure_all(goals: list[Goal] | None = None) -> dict[str, tuple[bool, str, t
     return {g.figure: (*g.measure(), g) for g in (goals if goals is not None else GOALS())}
 
 
-def _quotes(text: str, number: str) -> bool:
-    return re.search(rf"(?<![\d.]){re.escape(number)}(?![\d])", text) is not None
+def _unquoted(text: str, numbers) -> list[str]:
+    """Today's numbers a row's text does not quote, read in order: each one must stand after
+    the one before it, so "4 Gb/s vs 5 Gb/s" does not pass for today's (5, 5)."""
+    missing, pos = [], 0
+    for n in numbers:
+        m = re.compile(rf"(?<![\d.]){re.escape(n)}(?![\d])").search(text, pos)
+        if m:
+            pos = m.end()
+        else:
+            missing.append(n)
+    return missing
 
 
 def match_rows(rows, results) -> tuple[dict[str, list[dict]], list[dict]]:
@@ -387,7 +396,7 @@ def honesty(rows: list[dict], results: dict[str, tuple]) -> list[str]:
             bad.append(f"goal {fig!r} is not met ({measured}, goal {g.goal}) and has no row in reports/unmet.toml")
         else:
             for r in mine:
-                missing = [k for k in keys if not _quotes(r["measured"], k)]
+                missing = _unquoted(r["measured"], keys)
                 if missing:
                     bad.append(f"row {r['figure']!r}: measured {r['measured'][:80]!r} does not quote today's "
                                f"{', '.join(missing)} ({measured}): update it")
@@ -410,7 +419,7 @@ def refreshed(rows: list[dict], results) -> list[dict]:
     for fig, (met, measured, keys, g) in results.items():
         if met:
             continue
-        keep = [r for r in by_goal[fig] if all(_quotes(r["measured"], k) for k in keys)]
+        keep = [r for r in by_goal[fig] if not _unquoted(r["measured"], keys)]
         out.append(keep[0] if keep else dict(figure=fig, goal=g.goal, measured=measured, command=g.command,
                                               issue=g.issue))
     return out
