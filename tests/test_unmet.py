@@ -120,3 +120,13 @@ def test_bundle_contents_when_the_list_is_empty(gds, monkeypatch):
                   f"lib/{n}_typ_1p20V_25C.lib"):
             assert f"flintmux-0.0.test/{f}" in names, f
     assert "flintmux-0.0.test/lib/flintmux_typ_1p20V_25C.lib" in names
+
+
+def test_a_row_must_quote_todays_numbers_in_order():
+    """A stale "4 Gb/s vs 5 Gb/s" does not pass for today's (5, 5); the same numbers in
+    their order do."""
+    from flintmux.verify.unmet import _unquoted
+    assert _unquoted("4 Gb/s vs 5 Gb/s", ("5", "5")) == ["5"]
+    assert _unquoted("5 Gb/s vs 5 Gb/s (equal)", ("5", "5")) == []
+    assert _unquoted("1.14 typ, 1.16 slow", ("1.14", "1.16")) == []
+    assert _unquoted("11.4 typ", ("1.4",)) == ["1.4"]
