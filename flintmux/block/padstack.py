@@ -25,8 +25,9 @@ import klayout.db as db
 from flintmux.errors import FlowError
 from flintmux.layout.build import BUILD, atomic_write_layout
 from flintmux.layout.library import SLICES
-from flintmux.layout.tech import RULES, kit_file, snap
-from flintmux.layout.template import Slice, load as load_template, slice_canvas
+from flintmux.layout.tech import RULES, snap
+from flintmux.layout.template import Slice, slice_canvas
+from flintmux.verify.kit import copy_kit_cell
 
 ORDER = ("flintmux_tapslice_1", "flintmux_fillslice_1", "flintmux_decapslice_1",
          "flintmux_tieslice_1", "flintmux_swingrefslice_1", "flintmux_tapslice_1")
@@ -38,17 +39,6 @@ COLUMN = "flintmux_padstack_column"
 # pad's); nothing else is wider
 GAP_RULE = RULES["NW.b1"]
 OUT = BUILD / "padstack"
-
-
-def _kit_pad(ly: db.Layout, macro: str) -> db.Cell:
-    src = db.Layout()
-    src.read(str(kit_file(load_template()["kit"]["io_gds"])))
-    pc = src.cell(macro)
-    if pc is None:
-        raise FlowError(f"kit pad {macro} not found in sg13g2_io.gds; check io_reference_macro")
-    new = ly.create_cell(macro)
-    new.copy_tree(pc)
-    return new
 
 
 def column(ly: db.Layout, canvas: Slice, suffix: str = "") -> db.Cell:
@@ -76,7 +66,7 @@ def stack_layout(out: Path, canvases: dict[str, Slice] | None = None,
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(top_name)
-    pad = _kit_pad(ly, next(iter(canvases.values())).io_reference_macro)
+    pad = copy_kit_cell(ly, next(iter(canvases.values())).io_reference_macro, "io_gds")
     bnd = pad.bbox_per_layer(ly.layer(189, 4))
     if bnd.empty():
         raise FlowError(f"kit pad {pad.name} has no prBoundary (189/4)")

@@ -65,12 +65,14 @@ class DrcResult:
         return self.total == 0
 
 
-def _copy_kit_cell(target: db.Layout, name: str) -> db.Cell:
+def copy_kit_cell(target: db.Layout, name: str, gds_key: str = "stdcell_gds") -> db.Cell:
+    """Copy kit cell `name` (with its tree) from the kit GDS the template's [kit] `gds_key` names."""
     src = db.Layout()
-    src.read(str(kit_file(load_template()["kit"]["stdcell_gds"])))
+    path = kit_file(load_template()["kit"][gds_key])
+    src.read(str(path))
     kc = src.cell(name)
     if kc is None:
-        raise FlowError(f"kit cell {name} not found in sg13g2_stdcell.gds")
+        raise FlowError(f"kit cell {name} not found in {Path(path).name}; check the template's [kit] entries")
     new = target.create_cell(name)
     new.copy_tree(kc)
     return new
@@ -81,7 +83,7 @@ def drc_layout(gds_paths: dict[str, Path], out: Path) -> dict[str, tuple[float, 
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(DRC_TOP)
-    kit = _copy_kit_cell(ly, KIT_NEIGHBOUR)
+    kit = copy_kit_cell(ly, KIT_NEIGHBOUR)
     kit_w = kit.bbox_per_layer(ly.layer(189, 4)).width() or kit.bbox().width()
     blocks, y = {}, 0
     for name, path in gds_paths.items():
