@@ -299,14 +299,16 @@ WHY = """\
   0.86 / 1.20 um; 22 % less than the old tbuf_16 in this bench). Paid for: enable and
   disable go through two stages (inverter, then NAND / NOR) instead of one, disable 88 ps
   typ instead of 34, enable 154 / 137 ps instead of 47 / 96; leakage fell from 1523 to 838 pW.
-* **x1 (tinv_1, tbuf_1).** The kit's smallest tri-state cells are x2, and at 10 fF the
-  best kit figure comes from einvn_2 / ebufn_2, whose delay there is mostly intrinsic.
-  Our x1 is one 0.64 / 0.90 um stack (tinv_1) or one 0.74 / 1.04 um stack behind a
-  pre-inverter (tbuf_1) in 6 / 9 sites; its delay at 10 fF is mostly the load
-  (R x 10 fF). A stronger x1 (one 0.86 / 1.20 stack, 7 sites) gives the same area x
-  delay (bench/tristate_sizing.py) and would force x4 and x16 up by 1.36x to keep the
-  drive names; a 5-site tinv_1 does not fit the column rules (2.48 um of strip span
-  for 2.40 um).
+* **x1 (tinv_1).** The kit's smallest tri-state cells are x2, and at 10 fF the best kit
+  figure comes from einvn_2, whose delay there is mostly intrinsic. Our x1 is one
+  0.64 / 0.90 um stack in 6 sites; its delay at 10 fF is mostly the load (R x 10 fF). A
+  stronger x1 (one 0.86 / 1.20 stack, 7 sites) gives the same area x delay
+  (bench/tristate_sizing.py) and would force x4 and x16 up by 1.36x to keep the drive
+  names; a 5-site tinv_1 does not fit the column rules (2.48 um of strip span for 2.40 um).
+* **tbuf_1 (meets).** Widened to 0.86 / 1.20 um (was 0.74 / 1.04) in the same 9 sites:
+  schematic 0.96 / 1.00 of ebufn_2, Liberty 0.94 typ / 0.97 slow (was 1.01 / 1.04). The
+  17 % more current is what held it back before: tbuf_4 now carries 4x that (below).
+  C(A) rose with the pre-inverter (4.6 fF).
 * **tinv_16: the Z check, not a leak.** The harness's Z check holds each vector 2 ns and
   needs the floating copy (50 kOhm pull, 5 fF) within 20 % of the rail 1.9 ns after the
   edge: an RC limit of about 24 fF on everything at Y in high impedance. The faster
@@ -319,11 +321,17 @@ WHY = """\
   drive, 31 sites). The NAND/NOR arrangement of tbuf_16 does not carry over to an
   inverter as is (NAND/NOR of A give Y = A; an inverter would need them on A's complement,
   an extra stage).
-* **tbuf_4** keeps the sectioned stacked layout (13 sites): a NAND/NOR x4 needs 2 output
-  fingers and one-finger pre-drivers, which tbufnn.py does not draw (it keeps two-finger
-  pre-drivers and an inner rail column for the NG contact, so >= 4 output fingers).
+* **tbuf_4 (meets).** Redrawn with tbuf_16's NAND/NOR pre-drivers at one finger per device
+  and 2 unstacked output fingers (tbufnn.py pre_fingers=1): NAND, enable inverter (two
+  fingers: its rail columns join NAND and NOR on one diffusion) and NOR, then the output on
+  its own diffusion, 12 sites (21.8 um2, was 13 sites; the column estimate had said 14).
+  Schematic 0.88 / 0.87 of ebufn_2 at 40 fF, Liberty 0.92 typ / 0.91 slow (was 1.09 /
+  1.07); 3.86x the new tbuf_1's drive (Liberty slope), 3.77x its current (schematic). Paid
+  for: C(A) 9.0 fF (was 4.6: A now drives a NAND and a NOR gate of 0.86 / 1.20 um instead
+  of one pre-inverter), TE_B 13.4 fF, and enable / disable through two stages as tbuf_16.
 * **Input capacitance per unit of drive** is above the kit's where our x1 (half the
-  kit's x2) carries the fixed enable inverter and pre-inverter.
+  kit's x2) carries the fixed enable inverter and pre-inverter, and at the NAND/NOR
+  buffers, whose A drives two gates (a NAND's and a NOR's) per output side.
 """
 
 

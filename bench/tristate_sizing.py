@@ -71,8 +71,9 @@ class Cand:
         p = self.params
         if self.gen == "nandnor":
             return nandnor_subckt(name, **p)
-        if self.gen == "tbufnn":                  # drawn: 2-finger pre-drivers, 2-finger enable inverter
-            return nandnor_subckt(name, f=p["fingers"], m=2, te=2, wn=p["wn"], wp=p["wp"])
+        if self.gen == "tbufnn":                  # drawn: 2- or 1-finger pre-drivers, 2-finger enable inverter
+            return nandnor_subckt(name, f=p["fingers"], m=p.get("pre_fingers", 2), te=2,
+                                  wn=p["wn"], wp=p["wp"])
         if self.gen == "tinv":                    # pilot: one stack, data devices at Y
             wn, wp = p.get("wn", 0.64), p.get("wp", 0.90)
             f = a = te = 1
@@ -189,9 +190,11 @@ def candidates() -> list[Cand]:
                       "tbuf", 16, "tristate",
                       dict(fingers=f, a_fingers=a, n_pre=pre, n_te=2, output=out, wn=0.83, wp=1.17)))
     # lead, not drawn: NAND/NOR pre-drivers and an unstacked output pair (area estimated)
-    for f, mm in ((2, 1), (7, 2)):
-        c.append(Cand(f"tbuf{4 if f == 2 else 16} NAND/NOR f{f} m{mm} (not drawn, area est.)", "tbuf",
-                      4 if f == 2 else 16, "nandnor", dict(f=f, m=mm)))
+    c.append(Cand("tbuf16 NAND/NOR f7 m2 (not drawn, area est.)", "tbuf", 16, "nandnor", dict(f=7, m=2)))
+    # x4 NAND/NOR drawn with one-finger pre-drivers (tbufnn pre_fingers=1, 12 sites; the
+    # column estimate above said 14): 2 output fingers = 4x the 0.86/1.20 x1 within 15 %
+    c.append(Cand("tbuf4 NAND/NOR f2 pre1 (tbufnn)", "tbuf", 4, "tbufnn",
+                  dict(fingers=2, pre_fingers=1, **W)))
     # drawn NAND/NOR buffers (flintmux/layout/generators/tbufnn.py): output fingers
     for f in (6, 8, 10):
         c.append(Cand(f"tbuf16 NAND/NOR f{f} (tbufnn)", "tbuf", 16, "tbufnn", dict(fingers=f, **W)))

@@ -52,21 +52,21 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
   cell (flintmux_tbuf_1) {
     area : 16.3296;
     cell_footprint : "tbuf";
-    cell_leakage_power : 250.9;
+    cell_leakage_power : 294.4;
     leakage_power () {
-      value : 478.1;
+      value : 568;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 103.1;
+      value : 118.1;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 354.7;
+      value : 418;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 67.7;
+      value : 73.57;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04211, 0.06011, 0.1199, 0.275, 0.6227, 1.203", \
-            "0.06544, 0.08286, 0.1431, 0.2989, 0.6468, 1.227", \
-            "0.09986, 0.1178, 0.1774, 0.3338, 0.6827, 1.263", \
-            "0.1611, 0.1854, 0.2482, 0.405, 0.7539, 1.334", \
-            "0.206, 0.2348, 0.307, 0.467, 0.8195, 1.4" \
+            "0.04034, 0.05619, 0.1085, 0.2436, 0.5452, 1.051", \
+            "0.06319, 0.0784, 0.1311, 0.2671, 0.5697, 1.074", \
+            "0.09635, 0.1123, 0.1642, 0.3005, 0.6043, 1.109", \
+            "0.1545, 0.1763, 0.2321, 0.3687, 0.6726, 1.178", \
+            "0.1964, 0.222, 0.2873, 0.4271, 0.735, 1.241" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0187, 0.04052, 0.1227, 0.342, 0.8353, 1.657", \
-            "0.01999, 0.04106, 0.1228, 0.3422, 0.8355, 1.657", \
-            "0.02663, 0.04428, 0.1238, 0.3426, 0.8354, 1.657", \
-            "0.04441, 0.06279, 0.1318, 0.3462, 0.8368, 1.658", \
-            "0.06192, 0.08223, 0.148, 0.3563, 0.8432, 1.66" \
+            "0.01753, 0.03654, 0.1081, 0.299, 0.7286, 1.444", \
+            "0.01891, 0.03713, 0.1083, 0.2992, 0.7286, 1.444", \
+            "0.02552, 0.04065, 0.1092, 0.2997, 0.7288, 1.444", \
+            "0.04271, 0.05914, 0.118, 0.3036, 0.7304, 1.445", \
+            "0.05989, 0.07784, 0.1352, 0.314, 0.7377, 1.448" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04197, 0.05548, 0.09873, 0.2104, 0.4607, 0.8782", \
-            "0.0658, 0.07949, 0.1233, 0.2363, 0.4855, 0.9028", \
-            "0.09851, 0.1137, 0.1579, 0.2709, 0.5218, 0.9391", \
-            "0.1525, 0.1732, 0.2236, 0.3377, 0.5891, 1.007", \
-            "0.1875, 0.2123, 0.2722, 0.3918, 0.6482, 1.067" \
+            "0.04033, 0.05207, 0.08913, 0.1842, 0.3964, 0.7519", \
+            "0.06386, 0.07577, 0.1133, 0.2092, 0.4215, 0.7763", \
+            "0.09593, 0.1094, 0.1476, 0.2437, 0.4574, 0.8121", \
+            "0.1495, 0.168, 0.2128, 0.3106, 0.5248, 0.8798", \
+            "0.1849, 0.207, 0.2611, 0.3648, 0.5844, 0.9414" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01424, 0.02895, 0.08557, 0.2372, 0.5784, 1.147", \
-            "0.01623, 0.03021, 0.08588, 0.2377, 0.5787, 1.147", \
-            "0.02308, 0.03518, 0.08783, 0.2385, 0.5789, 1.147", \
-            "0.04121, 0.05404, 0.09929, 0.2438, 0.5814, 1.148", \
-            "0.05919, 0.0735, 0.1181, 0.2563, 0.5907, 1.153" \
+            "0.01317, 0.02562, 0.07367, 0.2026, 0.4926, 0.9759", \
+            "0.01523, 0.02708, 0.07402, 0.2027, 0.4926, 0.9759", \
+            "0.02202, 0.03231, 0.07613, 0.2041, 0.4931, 0.9759", \
+            "0.03974, 0.05096, 0.08887, 0.2098, 0.4961, 0.9774", \
+            "0.05734, 0.06985, 0.1083, 0.223, 0.5063, 0.9828" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02666, 0.04238, 0.1006, 0.2551, 0.6032, 1.183", \
-            "0.04226, 0.06301, 0.1232, 0.2781, 0.6262, 1.206", \
-            "0.04418, 0.08482, 0.1762, 0.3422, 0.6909, 1.271", \
-            "-0.08149, 0.02159, 0.2279, 0.519, 0.9417, 1.528", \
-            "-0.343, -0.1733, 0.1585, 0.6015, 1.175, 1.859" \
+            "0.02583, 0.03951, 0.09018, 0.2244, 0.5272, 1.032", \
+            "0.04085, 0.05947, 0.1128, 0.2474, 0.5501, 1.055", \
+            "0.04096, 0.07813, 0.1622, 0.3111, 0.6146, 1.119", \
+            "-0.09045, 0.004352, 0.1977, 0.4704, 0.8579, 1.375", \
+            "-0.358, -0.2021, 0.1102, 0.5292, 1.066, 1.691" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01875, 0.04039, 0.1228, 0.3422, 0.8358, 1.658", \
-            "0.028, 0.04753, 0.124, 0.3428, 0.8358, 1.658", \
-            "0.05944, 0.08474, 0.1574, 0.3506, 0.8359, 1.658", \
-            "0.1648, 0.2099, 0.3137, 0.5089, 0.9129, 1.673", \
-            "0.2844, 0.3503, 0.4932, 0.7268, 1.141, 1.813" \
+            "0.01762, 0.0364, 0.1082, 0.2992, 0.7289, 1.445", \
+            "0.027, 0.04421, 0.1098, 0.2997, 0.729, 1.445", \
+            "0.05816, 0.08074, 0.1454, 0.3111, 0.7289, 1.445", \
+            "0.1621, 0.2032, 0.2986, 0.4739, 0.8218, 1.47", \
+            "0.28, 0.3404, 0.4728, 0.6867, 1.055, 1.632" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03881, 0.05095, 0.09326, 0.2049, 0.4556, 0.8728", \
-            "0.06012, 0.07276, 0.1156, 0.2283, 0.478, 0.8953", \
-            "0.08673, 0.1009, 0.1445, 0.2573, 0.5085, 0.9259", \
-            "0.1274, 0.1476, 0.1973, 0.3119, 0.5636, 0.9814", \
-            "0.1481, 0.175, 0.2343, 0.3541, 0.6097, 1.029" \
+            "0.03752, 0.04798, 0.08407, 0.179, 0.3913, 0.7467", \
+            "0.05848, 0.06943, 0.106, 0.2017, 0.4144, 0.7691", \
+            "0.08467, 0.09709, 0.1346, 0.2304, 0.4445, 0.7993", \
+            "0.1252, 0.1433, 0.1873, 0.2855, 0.5, 0.8552", \
+            "0.1464, 0.1709, 0.2243, 0.3281, 0.5467, 0.9037" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01407, 0.02907, 0.08561, 0.2373, 0.5787, 1.148", \
-            "0.01491, 0.02982, 0.08588, 0.2377, 0.5789, 1.147", \
-            "0.01778, 0.03184, 0.08669, 0.2382, 0.579, 1.148", \
-            "0.0281, 0.04188, 0.09262, 0.2406, 0.58, 1.148", \
-            "0.03965, 0.05431, 0.1031, 0.2473, 0.5851, 1.15" \
+            "0.01301, 0.02576, 0.07371, 0.2026, 0.4928, 0.9761", \
+            "0.01385, 0.0265, 0.07411, 0.2027, 0.493, 0.9761", \
+            "0.01673, 0.02875, 0.07494, 0.2034, 0.493, 0.9761", \
+            "0.02692, 0.03886, 0.08153, 0.2062, 0.4946, 0.9769", \
+            "0.03826, 0.05104, 0.09247, 0.2133, 0.4998, 0.9798" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02975, 0.02975, 0.02975, 0.02975, 0.02975, 0.02975", \
-            "0.04978, 0.04978, 0.04978, 0.04978, 0.04978, 0.04978", \
-            "0.07064, 0.07064, 0.07064, 0.07064, 0.07064, 0.07064", \
-            "0.1107, 0.1107, 0.1107, 0.1107, 0.1107, 0.1107", \
-            "0.1389, 0.1389, 0.1389, 0.1389, 0.1389, 0.1389" \
+            "0.02906, 0.02906, 0.02906, 0.02906, 0.02906, 0.02906", \
+            "0.04865, 0.04865, 0.04865, 0.04865, 0.04865, 0.04865", \
+            "0.06873, 0.06873, 0.06873, 0.06873, 0.06873, 0.06873", \
+            "0.1066, 0.1066, 0.1066, 0.1066, 0.1066, 0.1066", \
+            "0.1324, 0.1324, 0.1324, 0.1324, 0.1324, 0.1324" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01492, 0.01492, 0.01492, 0.01492, 0.01492, 0.01492", \
-            "0.03153, 0.03153, 0.03153, 0.03153, 0.03153, 0.03153", \
-            "0.05923, 0.05923, 0.05923, 0.05923, 0.05923, 0.05923", \
-            "0.1458, 0.1458, 0.1458, 0.1458, 0.1458, 0.1458", \
-            "0.2423, 0.2423, 0.2423, 0.2423, 0.2423, 0.2423" \
+            "0.01453, 0.01453, 0.01453, 0.01453, 0.01453, 0.01453", \
+            "0.03096, 0.03096, 0.03096, 0.03096, 0.03096, 0.03096", \
+            "0.05832, 0.05832, 0.05832, 0.05832, 0.05832, 0.05832", \
+            "0.1443, 0.1443, 0.1443, 0.1443, 0.1443, 0.1443", \
+            "0.2403, 0.2403, 0.2403, 0.2403, 0.2403, 0.2403" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01692, 0.01692, 0.01692, 0.01692, 0.01692, 0.01692", \
-            "0.02249, 0.02249, 0.02249, 0.02249, 0.02249, 0.02249", \
-            "0.04467, 0.04467, 0.04467, 0.04467, 0.04467, 0.04467", \
-            "0.1357, 0.1357, 0.1357, 0.1357, 0.1357, 0.1357", \
-            "0.2678, 0.2678, 0.2678, 0.2678, 0.2678, 0.2678" \
+            "0.01712, 0.01712, 0.01712, 0.01712, 0.01712, 0.01712", \
+            "0.02273, 0.02273, 0.02273, 0.02273, 0.02273, 0.02273", \
+            "0.04533, 0.04533, 0.04533, 0.04533, 0.04533, 0.04533", \
+            "0.1387, 0.1387, 0.1387, 0.1387, 0.1387, 0.1387", \
+            "0.2722, 0.2722, 0.2722, 0.2722, 0.2722, 0.2722" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02279, 0.02279, 0.02279, 0.02279, 0.02279, 0.02279", \
-            "0.07783, 0.07783, 0.07783, 0.07783, 0.07783, 0.07783", \
-            "0.2491, 0.2491, 0.2491, 0.2491, 0.2491, 0.2491", \
-            "0.9386, 0.9386, 0.9386, 0.9386, 0.9386, 0.9386", \
-            "1.868, 1.868, 1.868, 1.868, 1.868, 1.868" \
+            "0.02295, 0.02295, 0.02295, 0.02295, 0.02295, 0.02295", \
+            "0.07797, 0.07797, 0.07797, 0.07797, 0.07797, 0.07797", \
+            "0.2495, 0.2495, 0.2495, 0.2495, 0.2495, 0.2495", \
+            "0.9406, 0.9406, 0.9406, 0.9406, 0.9406, 0.9406", \
+            "1.871, 1.871, 1.871, 1.871, 1.871, 1.871" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004811, 0.005288, 0.005601, 0.005516, 0.005801, 0.005895", \
-            "0.004676, 0.004974, 0.005465, 0.006232, 0.005769, 0.005809", \
-            "0.006727, 0.006832, 0.007165, 0.007662, 0.007906, 0.007966", \
-            "0.01782, 0.01761, 0.01761, 0.01781, 0.01808, 0.01821", \
-            "0.03379, 0.03318, 0.03285, 0.03286, 0.03303, 0.03316" \
+            "0.005296, 0.005816, 0.006208, 0.006129, 0.006238, 0.006559", \
+            "0.005189, 0.005495, 0.006005, 0.006738, 0.006468, 0.006524", \
+            "0.007642, 0.007737, 0.008082, 0.00855, 0.008922, 0.008998", \
+            "0.02074, 0.02048, 0.02043, 0.02067, 0.02094, 0.02109", \
+            "0.03953, 0.03882, 0.0384, 0.03835, 0.03852, 0.03867" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01222, 0.01269, 0.013, 0.01285, 0.01294, 0.01289", \
-            "0.01226, 0.01259, 0.01311, 0.01318, 0.01326, 0.01315", \
-            "0.01445, 0.01459, 0.01498, 0.01542, 0.01563, 0.01555", \
-            "0.02576, 0.02546, 0.02552, 0.0258, 0.02598, 0.02601", \
-            "0.04184, 0.04111, 0.04075, 0.04086, 0.04106, 0.04115" \
+            "0.01369, 0.0142, 0.01458, 0.01452, 0.01454, 0.01437", \
+            "0.01379, 0.01413, 0.01461, 0.01531, 0.01497, 0.01486", \
+            "0.01642, 0.01654, 0.01696, 0.01741, 0.01774, 0.01768", \
+            "0.02978, 0.02941, 0.02942, 0.02972, 0.02993, 0.02999", \
+            "0.04871, 0.04787, 0.04738, 0.04744, 0.04765, 0.04777" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01722, 0.01723, 0.01722, 0.01722, 0.01739, 0.01739", \
-            "0.0176, 0.0176, 0.0175, 0.01773, 0.018, 0.01801", \
-            "0.01996, 0.01995, 0.01996, 0.02016, 0.02016, 0.02016", \
-            "0.03099, 0.03096, 0.03094, 0.03094, 0.03094, 0.03093", \
-            "0.04629, 0.04626, 0.04622, 0.04621, 0.0462, 0.0462" \
+            "0.01952, 0.01953, 0.01946, 0.0195, 0.01972, 0.01972", \
+            "0.01999, 0.01999, 0.02011, 0.02045, 0.02048, 0.02048", \
+            "0.02278, 0.02278, 0.0228, 0.02306, 0.023, 0.023", \
+            "0.03576, 0.03574, 0.03572, 0.0357, 0.0357, 0.0357", \
+            "0.05372, 0.0537, 0.05367, 0.05365, 0.05365, 0.05364" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01718, 0.01718, 0.01716, 0.01706, 0.01719, 0.01724", \
-            "0.01754, 0.01754, 0.01764, 0.01861, 0.01755, 0.01755", \
-            "0.01988, 0.01988, 0.01988, 0.02014, 0.02025, 0.02025", \
-            "0.03082, 0.03083, 0.03083, 0.03082, 0.03093, 0.03093", \
-            "0.04604, 0.04605, 0.04606, 0.04605, 0.04605, 0.04605" \
+            "0.01944, 0.01944, 0.01942, 0.01931, 0.01927, 0.01959", \
+            "0.0199, 0.0199, 0.01993, 0.0205, 0.01992, 0.01992", \
+            "0.02267, 0.02267, 0.02266, 0.0227, 0.02308, 0.02308", \
+            "0.03555, 0.03556, 0.03556, 0.03553, 0.03567, 0.03567", \
+            "0.05343, 0.05344, 0.05346, 0.05345, 0.05345, 0.05345" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004237;
-      rise_capacitance : 0.004236;
-      rise_capacitance_range (0.004236, 0.004237);
-      fall_capacitance : 0.004237;
-      fall_capacitance_range (0.004236, 0.004238);
+      capacitance : 0.004807;
+      rise_capacitance : 0.004807;
+      rise_capacitance_range (0.004807, 0.004807);
+      fall_capacitance : 0.004807;
+      fall_capacitance_range (0.004807, 0.004807);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0004323");
+          values ("-0.0005301");
         }
         fall_power (scalar) {
-          values ("0.008578");
+          values ("0.009655");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00661;
-      rise_capacitance : 0.006609;
-      rise_capacitance_range (0.006581, 0.006637);
-      fall_capacitance : 0.00661;
-      fall_capacitance_range (0.006582, 0.006638);
+      capacitance : 0.00751;
+      rise_capacitance : 0.007509;
+      rise_capacitance_range (0.007478, 0.007541);
+      fall_capacitance : 0.00751;
+      fall_capacitance_range (0.007479, 0.007542);
     }
   }
 }

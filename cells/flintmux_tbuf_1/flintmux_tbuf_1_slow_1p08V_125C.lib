@@ -52,21 +52,21 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
   cell (flintmux_tbuf_1) {
     area : 16.3296;
     cell_footprint : "tbuf";
-    cell_leakage_power : 755.9;
+    cell_leakage_power : 883.9;
     leakage_power () {
-      value : 717.1;
+      value : 845.3;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 679.3;
+      value : 796.3;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 713.7;
+      value : 840.9;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 913.5;
+      value : 1053;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09368, 0.1379, 0.2864, 0.6744, 1.549, 3.005", \
-            "0.1269, 0.1702, 0.3193, 0.7079, 1.582, 3.038", \
-            "0.1984, 0.2408, 0.3909, 0.7818, 1.656, 3.112", \
-            "0.3386, 0.387, 0.5347, 0.9252, 1.8, 3.256", \
-            "0.4387, 0.4991, 0.651, 1.039, 1.914, 3.37" \
+            "0.08898, 0.1279, 0.2576, 0.5952, 1.356, 2.621", \
+            "0.1219, 0.1599, 0.2904, 0.6282, 1.388, 2.653", \
+            "0.1911, 0.228, 0.359, 0.6993, 1.46, 2.725", \
+            "0.3236, 0.3671, 0.4959, 0.8356, 1.596, 2.862", \
+            "0.4163, 0.4709, 0.6056, 0.9433, 1.703, 2.969" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04503, 0.09844, 0.2988, 0.8329, 2.035, 4.037", \
-            "0.04509, 0.09851, 0.2991, 0.833, 2.034, 4.037", \
-            "0.04965, 0.1003, 0.2994, 0.833, 2.034, 4.037", \
-            "0.07892, 0.1173, 0.3033, 0.8349, 2.035, 4.037", \
-            "0.1087, 0.1473, 0.313, 0.8379, 2.036, 4.038" \
+            "0.04216, 0.08864, 0.2629, 0.7275, 1.773, 3.514", \
+            "0.04221, 0.08867, 0.2631, 0.7277, 1.773, 3.514", \
+            "0.04703, 0.0906, 0.2634, 0.7277, 1.773, 3.514", \
+            "0.07608, 0.109, 0.2678, 0.7297, 1.773, 3.514", \
+            "0.1049, 0.1393, 0.2792, 0.733, 1.775, 3.515" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09267, 0.1245, 0.2282, 0.4975, 1.106, 2.118", \
-            "0.126, 0.1577, 0.2619, 0.5321, 1.139, 2.151", \
-            "0.2003, 0.2328, 0.3386, 0.6103, 1.218, 2.23", \
-            "0.3359, 0.3765, 0.4843, 0.7558, 1.364, 2.375", \
-            "0.4287, 0.4791, 0.5959, 0.8664, 1.474, 2.486" \
+            "0.08841, 0.1158, 0.2039, 0.4315, 0.9451, 1.799", \
+            "0.1217, 0.1488, 0.2375, 0.4654, 0.9781, 1.832", \
+            "0.1945, 0.2227, 0.3128, 0.5424, 1.055, 1.909", \
+            "0.3268, 0.3631, 0.4562, 0.6856, 1.199, 2.053", \
+            "0.4183, 0.4636, 0.5672, 0.7962, 1.309, 2.163" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03333, 0.06815, 0.2015, 0.5584, 1.361, 2.699", \
-            "0.0336, 0.06831, 0.2019, 0.5586, 1.361, 2.699", \
-            "0.04089, 0.07255, 0.2026, 0.5586, 1.361, 2.699", \
-            "0.07102, 0.09628, 0.2112, 0.5624, 1.363, 2.699", \
-            "0.1006, 0.1268, 0.2274, 0.5668, 1.366, 2.701" \
+            "0.03061, 0.05987, 0.1722, 0.4732, 1.15, 2.279", \
+            "0.03089, 0.06007, 0.1723, 0.4734, 1.15, 2.279", \
+            "0.03863, 0.06475, 0.1736, 0.4733, 1.15, 2.279", \
+            "0.0684, 0.08981, 0.1835, 0.4774, 1.152, 2.279", \
+            "0.09715, 0.1202, 0.2023, 0.4831, 1.156, 2.281" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05583, 0.09451, 0.2388, 0.6234, 1.489, 2.932", \
-            "0.08751, 0.1265, 0.2709, 0.6557, 1.521, 2.964", \
-            "0.141, 0.1983, 0.3529, 0.7382, 1.604, 3.047", \
-            "0.1875, 0.3215, 0.6034, 1.059, 1.928, 3.371", \
-            "0.1207, 0.3435, 0.7846, 1.411, 2.355, 3.802" \
+            "0.05375, 0.08734, 0.2126, 0.5463, 1.298, 2.55", \
+            "0.08521, 0.1192, 0.2448, 0.5784, 1.33, 2.582", \
+            "0.1367, 0.1883, 0.3261, 0.6606, 1.412, 2.664", \
+            "0.1758, 0.2987, 0.5606, 0.9774, 1.734, 2.987", \
+            "0.1002, 0.3054, 0.7191, 1.303, 2.159, 3.416" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04508, 0.09823, 0.2992, 0.8341, 2.037, 4.042", \
-            "0.04728, 0.09855, 0.2999, 0.8341, 2.037, 4.042", \
-            "0.07769, 0.1265, 0.3056, 0.8341, 2.037, 4.042", \
-            "0.1989, 0.2717, 0.4559, 0.8917, 2.038, 4.042", \
-            "0.3463, 0.4466, 0.6711, 1.106, 2.117, 4.043" \
+            "0.04225, 0.08839, 0.2632, 0.7283, 1.775, 3.518", \
+            "0.04475, 0.08896, 0.2638, 0.7283, 1.775, 3.518", \
+            "0.07513, 0.1185, 0.2717, 0.7284, 1.774, 3.518", \
+            "0.195, 0.261, 0.427, 0.8008, 1.778, 3.518", \
+            "0.341, 0.4321, 0.6385, 1.026, 1.882, 3.527" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08658, 0.1155, 0.2174, 0.4868, 1.095, 2.106", \
-            "0.1208, 0.1498, 0.2517, 0.5211, 1.127, 2.138", \
-            "0.187, 0.2175, 0.3211, 0.5914, 1.198, 2.208", \
-            "0.3022, 0.3396, 0.4471, 0.7186, 1.326, 2.336", \
-            "0.3792, 0.4257, 0.5421, 0.8154, 1.423, 2.435" \
+            "0.0831, 0.1078, 0.194, 0.4212, 0.9352, 1.787", \
+            "0.1172, 0.1419, 0.2284, 0.4554, 0.9669, 1.819", \
+            "0.182, 0.2083, 0.2963, 0.5244, 1.036, 1.888", \
+            "0.295, 0.3281, 0.4207, 0.6501, 1.163, 2.015", \
+            "0.3715, 0.4132, 0.5155, 0.7474, 1.261, 2.114" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03316, 0.06845, 0.2017, 0.5588, 1.362, 2.701", \
-            "0.03319, 0.06855, 0.2021, 0.559, 1.362, 2.701", \
-            "0.03607, 0.07069, 0.2028, 0.5591, 1.362, 2.701", \
-            "0.04903, 0.08091, 0.2059, 0.5608, 1.363, 2.701", \
-            "0.06461, 0.09626, 0.2139, 0.5623, 1.365, 2.703" \
+            "0.03041, 0.06019, 0.1723, 0.4735, 1.151, 2.28", \
+            "0.03046, 0.06022, 0.1727, 0.4738, 1.151, 2.28", \
+            "0.03341, 0.06253, 0.1735, 0.4735, 1.151, 2.28", \
+            "0.04654, 0.07354, 0.1776, 0.4756, 1.152, 2.281", \
+            "0.06202, 0.08908, 0.1868, 0.4775, 1.154, 2.282" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05969, 0.05969, 0.05969, 0.05969, 0.05969, 0.05969", \
-            "0.09317, 0.09317, 0.09317, 0.09317, 0.09317, 0.09317", \
-            "0.1416, 0.1416, 0.1416, 0.1416, 0.1416, 0.1416", \
-            "0.2205, 0.2205, 0.2205, 0.2205, 0.2205, 0.2205", \
-            "0.2776, 0.2776, 0.2776, 0.2776, 0.2776, 0.2776" \
+            "0.05784, 0.05784, 0.05784, 0.05784, 0.05784, 0.05784", \
+            "0.09103, 0.09103, 0.09103, 0.09103, 0.09103, 0.09103", \
+            "0.1368, 0.1368, 0.1368, 0.1368, 0.1368, 0.1368", \
+            "0.2113, 0.2113, 0.2113, 0.2113, 0.2113, 0.2113", \
+            "0.2631, 0.2631, 0.2631, 0.2631, 0.2631, 0.2631" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03324, 0.03324, 0.03324, 0.03324, 0.03324, 0.03324", \
-            "0.05066, 0.05066, 0.05066, 0.05066, 0.05066, 0.05066", \
-            "0.09492, 0.09492, 0.09492, 0.09492, 0.09492, 0.09492", \
-            "0.2125, 0.2125, 0.2125, 0.2125, 0.2125, 0.2125", \
-            "0.3394, 0.3394, 0.3394, 0.3394, 0.3394, 0.3394" \
+            "0.03199, 0.03199, 0.03199, 0.03199, 0.03199, 0.03199", \
+            "0.04984, 0.04984, 0.04984, 0.04984, 0.04984, 0.04984", \
+            "0.09283, 0.09283, 0.09283, 0.09283, 0.09283, 0.09283", \
+            "0.2099, 0.2099, 0.2099, 0.2099, 0.2099, 0.2099", \
+            "0.3361, 0.3361, 0.3361, 0.3361, 0.3361, 0.3361" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03328, 0.03328, 0.03328, 0.03328, 0.03328, 0.03328", \
-            "0.03928, 0.03928, 0.03928, 0.03928, 0.03928, 0.03928", \
-            "0.03644, 0.03644, 0.03644, 0.03644, 0.03644, 0.03644", \
-            "0.04537, 0.04537, 0.04537, 0.04537, 0.04537, 0.04537", \
-            "0.05803, 0.05803, 0.05803, 0.05803, 0.05803, 0.05803" \
+            "0.03369, 0.03369, 0.03369, 0.03369, 0.03369, 0.03369", \
+            "0.03965, 0.03965, 0.03965, 0.03965, 0.03965, 0.03965", \
+            "0.03699, 0.03699, 0.03699, 0.03699, 0.03699, 0.03699", \
+            "0.04763, 0.04763, 0.04763, 0.04763, 0.04763, 0.04763", \
+            "0.06261, 0.06261, 0.06261, 0.06261, 0.06261, 0.06261" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03401, 0.03401, 0.03401, 0.03401, 0.03401, 0.03401", \
-            "0.09231, 0.09231, 0.09231, 0.09231, 0.09231, 0.09231", \
-            "0.2478, 0.2478, 0.2478, 0.2478, 0.2478, 0.2478", \
-            "0.8931, 0.8931, 0.8931, 0.8931, 0.8931, 0.8931", \
-            "1.754, 1.754, 1.754, 1.754, 1.754, 1.754" \
+            "0.03435, 0.03435, 0.03435, 0.03435, 0.03435, 0.03435", \
+            "0.09255, 0.09255, 0.09255, 0.09255, 0.09255, 0.09255", \
+            "0.2481, 0.2481, 0.2481, 0.2481, 0.2481, 0.2481", \
+            "0.8945, 0.8945, 0.8945, 0.8945, 0.8945, 0.8945", \
+            "1.757, 1.757, 1.757, 1.757, 1.757, 1.757" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003499, 0.003783, 0.003902, 0.003788, 0.003886, 0.003888", \
-            "0.003138, 0.003364, 0.003594, 0.003609, 0.00363, 0.003638", \
-            "0.003095, 0.003253, 0.003517, 0.003673, 0.003739, 0.003764", \
-            "0.004258, 0.004313, 0.004489, 0.004689, 0.004816, 0.004873", \
-            "0.006257, 0.006244, 0.006347, 0.006524, 0.006669, 0.006749" \
+            "0.003863, 0.004183, 0.004338, 0.004278, 0.004334, 0.004336", \
+            "0.003458, 0.003699, 0.003964, 0.003997, 0.004028, 0.004038", \
+            "0.003438, 0.003598, 0.003872, 0.004059, 0.004145, 0.004177", \
+            "0.004863, 0.004911, 0.00509, 0.005309, 0.005462, 0.005534", \
+            "0.007275, 0.007248, 0.007341, 0.007529, 0.007699, 0.007795" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007988, 0.008268, 0.008384, 0.008267, 0.008135, 0.008162", \
-            "0.007676, 0.007928, 0.008094, 0.008112, 0.008076, 0.008037", \
-            "0.007637, 0.007827, 0.008101, 0.008289, 0.008192, 0.008288", \
-            "0.008741, 0.008806, 0.009027, 0.009237, 0.009325, 0.009336", \
-            "0.01069, 0.01066, 0.0108, 0.01101, 0.01114, 0.01117" \
+            "0.008936, 0.009239, 0.009407, 0.009372, 0.009122, 0.009075", \
+            "0.008589, 0.008855, 0.009066, 0.0091, 0.009066, 0.009024", \
+            "0.008573, 0.008767, 0.00908, 0.009294, 0.009339, 0.00932", \
+            "0.009932, 0.009986, 0.01021, 0.01045, 0.01057, 0.01059", \
+            "0.01229, 0.01224, 0.01236, 0.01259, 0.01275, 0.0128" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01091, 0.01089, 0.01091, 0.01076, 0.01076, 0.01076", \
-            "0.01068, 0.01067, 0.0106, 0.0106, 0.0106, 0.0106", \
-            "0.01082, 0.01082, 0.01082, 0.01081, 0.01081, 0.01081", \
-            "0.01203, 0.01203, 0.01202, 0.01202, 0.01202, 0.01202", \
-            "0.01398, 0.01398, 0.01397, 0.01397, 0.01397, 0.01397" \
+            "0.01234, 0.01232, 0.01222, 0.01214, 0.01218, 0.01218", \
+            "0.01209, 0.01208, 0.01199, 0.012, 0.012, 0.012", \
+            "0.01226, 0.01226, 0.01226, 0.01224, 0.01224, 0.01224", \
+            "0.01373, 0.01373, 0.01373, 0.01372, 0.01372, 0.01372", \
+            "0.01608, 0.01607, 0.01607, 0.01607, 0.01607, 0.01606" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01093, 0.01092, 0.01089, 0.01085, 0.01071, 0.01071", \
-            "0.01071, 0.0107, 0.01065, 0.01065, 0.01065, 0.01065", \
-            "0.01084, 0.01084, 0.01086, 0.01088, 0.01088, 0.01088", \
-            "0.01204, 0.01204, 0.01204, 0.01203, 0.01203, 0.01203", \
-            "0.01397, 0.01397, 0.01397, 0.01396, 0.01396, 0.01396" \
+            "0.01235, 0.01234, 0.01232, 0.01233, 0.01208, 0.01208", \
+            "0.0121, 0.0121, 0.01205, 0.01204, 0.01204, 0.01204", \
+            "0.01227, 0.01227, 0.01227, 0.0123, 0.0123, 0.0123", \
+            "0.01372, 0.01372, 0.01372, 0.01371, 0.01371, 0.01371", \
+            "0.01604, 0.01604, 0.01604, 0.01604, 0.01604, 0.01604" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003854;
-      rise_capacitance : 0.003854;
-      rise_capacitance_range (0.003853, 0.003855);
-      fall_capacitance : 0.003855;
-      fall_capacitance_range (0.003854, 0.003855);
+      capacitance : 0.004365;
+      rise_capacitance : 0.004365;
+      rise_capacitance_range (0.004365, 0.004365);
+      fall_capacitance : 0.004366;
+      fall_capacitance_range (0.004366, 0.004366);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0001098");
+          values ("-0.0001602");
         }
         fall_power (scalar) {
-          values ("0.005206");
+          values ("0.005828");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00604;
-      rise_capacitance : 0.00604;
-      rise_capacitance_range (0.006014, 0.006065);
-      fall_capacitance : 0.00604;
-      fall_capacitance_range (0.006015, 0.006066);
+      capacitance : 0.006852;
+      rise_capacitance : 0.006852;
+      rise_capacitance_range (0.006823, 0.00688);
+      fall_capacitance : 0.006852;
+      fall_capacitance_range (0.006824, 0.006881);
     }
   }
 }

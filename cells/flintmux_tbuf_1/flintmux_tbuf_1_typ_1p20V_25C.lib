@@ -52,21 +52,21 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
   cell (flintmux_tbuf_1) {
     area : 16.3296;
     cell_footprint : "tbuf";
-    cell_leakage_power : 148.6;
+    cell_leakage_power : 172.1;
     leakage_power () {
-      value : 198.2;
+      value : 232.8;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 101.7;
+      value : 117.1;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 174.3;
+      value : 203.7;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 120.3;
+      value : 135;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06108, 0.0895, 0.1842, 0.431, 0.9861, 1.911", \
-            "0.09068, 0.1181, 0.2139, 0.4616, 1.017, 1.941", \
-            "0.1414, 0.1685, 0.2638, 0.5127, 1.068, 1.993", \
-            "0.2335, 0.268, 0.3626, 0.6104, 1.166, 2.091", \
-            "0.2989, 0.3416, 0.4438, 0.6916, 1.247, 2.172" \
+            "0.05823, 0.08326, 0.1661, 0.3806, 0.8632, 1.667", \
+            "0.08739, 0.1114, 0.195, 0.4118, 0.8929, 1.697", \
+            "0.1363, 0.16, 0.2431, 0.4596, 0.9429, 1.747", \
+            "0.2235, 0.2546, 0.3376, 0.5532, 1.036, 1.84", \
+            "0.2842, 0.3226, 0.4144, 0.63, 1.113, 1.917" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02889, 0.06329, 0.1924, 0.5367, 1.311, 2.602", \
-            "0.02939, 0.06337, 0.1926, 0.537, 1.311, 2.602", \
-            "0.03533, 0.06567, 0.1933, 0.5369, 1.311, 2.602", \
-            "0.05884, 0.08392, 0.1976, 0.5388, 1.312, 2.602", \
-            "0.0804, 0.1088, 0.2102, 0.5436, 1.314, 2.603" \
+            "0.02707, 0.05701, 0.1694, 0.4689, 1.143, 2.266", \
+            "0.02765, 0.0571, 0.1695, 0.4692, 1.143, 2.266", \
+            "0.03371, 0.05966, 0.1703, 0.4693, 1.143, 2.266", \
+            "0.05658, 0.07875, 0.1752, 0.4713, 1.144, 2.266", \
+            "0.07751, 0.103, 0.1894, 0.4764, 1.146, 2.267" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0607, 0.08031, 0.1431, 0.3055, 0.6717, 1.281", \
-            "0.09117, 0.1106, 0.174, 0.3373, 0.703, 1.312", \
-            "0.1423, 0.1633, 0.2277, 0.392, 0.7576, 1.367", \
-            "0.2292, 0.2577, 0.3265, 0.49, 0.856, 1.465", \
-            "0.2878, 0.3231, 0.4027, 0.5686, 0.9349, 1.544" \
+            "0.05813, 0.07511, 0.1287, 0.2664, 0.5765, 1.092", \
+            "0.08842, 0.1052, 0.1593, 0.2979, 0.6076, 1.123", \
+            "0.1383, 0.1568, 0.2119, 0.3515, 0.6613, 1.178", \
+            "0.2236, 0.2492, 0.3098, 0.4488, 0.7587, 1.275", \
+            "0.282, 0.3136, 0.3853, 0.5277, 0.8386, 1.354" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02056, 0.04156, 0.1223, 0.3388, 0.8258, 1.637", \
-            "0.02151, 0.04191, 0.1226, 0.3392, 0.8258, 1.637", \
-            "0.02963, 0.04743, 0.1247, 0.3399, 0.8259, 1.637", \
-            "0.05308, 0.06945, 0.1342, 0.343, 0.828, 1.638", \
-            "0.07512, 0.09386, 0.153, 0.3515, 0.8315, 1.64" \
+            "0.01895, 0.03669, 0.1049, 0.2881, 0.7005, 1.387", \
+            "0.02009, 0.03717, 0.1052, 0.2888, 0.7005, 1.387", \
+            "0.02822, 0.04307, 0.1074, 0.2895, 0.7004, 1.387", \
+            "0.05112, 0.06542, 0.1184, 0.2931, 0.7032, 1.388", \
+            "0.07264, 0.0892, 0.1389, 0.3027, 0.7072, 1.391" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03844, 0.06333, 0.1559, 0.4017, 0.9565, 1.881", \
-            "0.06349, 0.09068, 0.1836, 0.4301, 0.9846, 1.909", \
-            "0.09337, 0.1404, 0.2561, 0.5043, 1.059, 1.983", \
-            "0.06473, 0.1805, 0.4176, 0.7741, 1.354, 2.279", \
-            "-0.08084, 0.1099, 0.4869, 1.003, 1.723, 2.671" \
+            "0.03713, 0.05877, 0.1393, 0.3529, 0.8351, 1.638", \
+            "0.06171, 0.08594, 0.1668, 0.3812, 0.8631, 1.666", \
+            "0.08969, 0.1325, 0.2376, 0.4549, 0.9372, 1.741", \
+            "0.05456, 0.1609, 0.3824, 0.7124, 1.23, 2.035", \
+            "-0.09853, 0.07717, 0.4313, 0.9172, 1.581, 2.424" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02892, 0.06314, 0.1926, 0.5372, 1.312, 2.604", \
-            "0.03497, 0.06578, 0.193, 0.5374, 1.312, 2.604", \
-            "0.06563, 0.1004, 0.2105, 0.5377, 1.312, 2.604", \
-            "0.175, 0.2322, 0.3687, 0.6495, 1.336, 2.604", \
-            "0.3021, 0.3833, 0.5615, 0.8747, 1.493, 2.652" \
+            "0.02711, 0.05683, 0.1695, 0.4692, 1.144, 2.267", \
+            "0.03351, 0.05999, 0.1698, 0.4696, 1.144, 2.267", \
+            "0.06381, 0.09482, 0.1904, 0.4705, 1.144, 2.267", \
+            "0.1719, 0.2236, 0.3477, 0.5967, 1.179, 2.268", \
+            "0.2973, 0.3716, 0.5362, 0.8186, 1.357, 2.339" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05622, 0.07397, 0.1356, 0.2984, 0.6644, 1.273", \
-            "0.08579, 0.1038, 0.1657, 0.3287, 0.694, 1.303", \
-            "0.1289, 0.1485, 0.2116, 0.3761, 0.7415, 1.35", \
-            "0.2006, 0.2267, 0.2951, 0.4597, 0.826, 1.435", \
-            "0.2459, 0.2797, 0.3577, 0.5261, 0.8939, 1.504" \
+            "0.05415, 0.0694, 0.1218, 0.2593, 0.5697, 1.086", \
+            "0.08338, 0.09892, 0.1517, 0.2898, 0.5992, 1.115", \
+            "0.1256, 0.1427, 0.1967, 0.3358, 0.646, 1.162", \
+            "0.1963, 0.2197, 0.2796, 0.4196, 0.73, 1.246", \
+            "0.2417, 0.2723, 0.342, 0.4865, 0.7988, 1.315" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02034, 0.04176, 0.1224, 0.3389, 0.8261, 1.638", \
-            "0.02088, 0.04207, 0.1226, 0.3392, 0.8262, 1.638", \
-            "0.02381, 0.04433, 0.1237, 0.3395, 0.8262, 1.638", \
-            "0.03513, 0.05467, 0.1279, 0.3407, 0.8274, 1.639", \
-            "0.04787, 0.0682, 0.1377, 0.3451, 0.8289, 1.64" \
+            "0.01872, 0.03687, 0.105, 0.2883, 0.7006, 1.388", \
+            "0.0193, 0.03721, 0.1052, 0.2887, 0.7006, 1.388", \
+            "0.02227, 0.03965, 0.1065, 0.289, 0.7007, 1.388", \
+            "0.03352, 0.05032, 0.1116, 0.2907, 0.7019, 1.389", \
+            "0.04612, 0.06381, 0.1222, 0.2958, 0.704, 1.39" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03985, 0.03985, 0.03985, 0.03985, 0.03985, 0.03985", \
-            "0.06717, 0.06717, 0.06717, 0.06717, 0.06717, 0.06717", \
-            "0.09729, 0.09729, 0.09729, 0.09729, 0.09729, 0.09729", \
-            "0.1527, 0.1527, 0.1527, 0.1527, 0.1527, 0.1527", \
-            "0.1901, 0.1901, 0.1901, 0.1901, 0.1901, 0.1901" \
+            "0.03878, 0.03878, 0.03878, 0.03878, 0.03878, 0.03878", \
+            "0.06559, 0.06559, 0.06559, 0.06559, 0.06559, 0.06559", \
+            "0.09437, 0.09437, 0.09437, 0.09437, 0.09437, 0.09437", \
+            "0.1466, 0.1466, 0.1466, 0.1466, 0.1466, 0.1466", \
+            "0.1805, 0.1805, 0.1805, 0.1805, 0.1805, 0.1805" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02032, 0.02032, 0.02032, 0.02032, 0.02032, 0.02032", \
-            "0.03905, 0.03905, 0.03905, 0.03905, 0.03905, 0.03905", \
-            "0.07162, 0.07162, 0.07162, 0.07162, 0.07162, 0.07162", \
-            "0.17, 0.17, 0.17, 0.17, 0.17, 0.17", \
-            "0.2757, 0.2757, 0.2757, 0.2757, 0.2757, 0.2757" \
+            "0.01957, 0.01957, 0.01957, 0.01957, 0.01957, 0.01957", \
+            "0.03834, 0.03834, 0.03834, 0.03834, 0.03834, 0.03834", \
+            "0.0704, 0.0704, 0.0704, 0.0704, 0.0704, 0.0704", \
+            "0.1682, 0.1682, 0.1682, 0.1682, 0.1682, 0.1682", \
+            "0.2735, 0.2735, 0.2735, 0.2735, 0.2735, 0.2735" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02294, 0.02294, 0.02294, 0.02294, 0.02294, 0.02294", \
-            "0.026, 0.026, 0.026, 0.026, 0.026, 0.026", \
-            "0.03442, 0.03442, 0.03442, 0.03442, 0.03442, 0.03442", \
-            "0.07409, 0.07409, 0.07409, 0.07409, 0.07409, 0.07409", \
-            "0.1277, 0.1277, 0.1277, 0.1277, 0.1277, 0.1277" \
+            "0.02326, 0.02326, 0.02326, 0.02326, 0.02326, 0.02326", \
+            "0.02623, 0.02623, 0.02623, 0.02623, 0.02623, 0.02623", \
+            "0.03505, 0.03505, 0.03505, 0.03505, 0.03505, 0.03505", \
+            "0.0765, 0.0765, 0.0765, 0.0765, 0.0765, 0.0765", \
+            "0.1325, 0.1325, 0.1325, 0.1325, 0.1325, 0.1325" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0268, 0.0268, 0.0268, 0.0268, 0.0268, 0.0268", \
-            "0.08071, 0.08071, 0.08071, 0.08071, 0.08071, 0.08071", \
-            "0.2431, 0.2431, 0.2431, 0.2431, 0.2431, 0.2431", \
-            "0.9007, 0.9007, 0.9007, 0.9007, 0.9007, 0.9007", \
-            "1.778, 1.778, 1.778, 1.778, 1.778, 1.778" \
+            "0.02706, 0.02706, 0.02706, 0.02706, 0.02706, 0.02706", \
+            "0.08083, 0.08083, 0.08083, 0.08083, 0.08083, 0.08083", \
+            "0.2434, 0.2434, 0.2434, 0.2434, 0.2434, 0.2434", \
+            "0.9021, 0.9021, 0.9021, 0.9021, 0.9021, 0.9021", \
+            "1.781, 1.781, 1.781, 1.781, 1.781, 1.781" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00414, 0.004523, 0.00472, 0.004619, 0.004926, 0.004929", \
-            "0.003708, 0.00399, 0.004424, 0.004332, 0.004371, 0.004385", \
-            "0.004083, 0.004241, 0.004565, 0.00478, 0.004894, 0.004937", \
-            "0.007411, 0.007415, 0.007577, 0.007827, 0.008008, 0.0081", \
-            "0.01259, 0.01246, 0.01249, 0.01268, 0.01287, 0.01299" \
+            "0.004561, 0.004985, 0.005245, 0.005194, 0.005474, 0.005482", \
+            "0.004089, 0.004381, 0.004784, 0.004817, 0.004849, 0.004864", \
+            "0.004571, 0.004727, 0.005063, 0.005277, 0.00551, 0.005566", \
+            "0.008568, 0.008558, 0.00871, 0.008984, 0.009185, 0.0093", \
+            "0.01474, 0.01458, 0.01458, 0.01477, 0.01499, 0.01513" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009948, 0.01031, 0.01052, 0.01048, 0.01034, 0.01031", \
-            "0.009614, 0.00993, 0.0103, 0.01025, 0.01024, 0.01016", \
-            "0.01003, 0.01023, 0.01059, 0.01072, 0.01095, 0.01071", \
-            "0.0134, 0.0134, 0.01363, 0.01389, 0.01403, 0.01404", \
-            "0.01862, 0.01843, 0.01851, 0.01875, 0.01893, 0.019" \
+            "0.01113, 0.01154, 0.01177, 0.01172, 0.01167, 0.01155", \
+            "0.01078, 0.01111, 0.01148, 0.0115, 0.01151, 0.01143", \
+            "0.01131, 0.01151, 0.0119, 0.0121, 0.01215, 0.01216", \
+            "0.01536, 0.01534, 0.01556, 0.01588, 0.01603, 0.01606", \
+            "0.0216, 0.02136, 0.02139, 0.02165, 0.02186, 0.02195" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0138, 0.01379, 0.01372, 0.0137, 0.0139, 0.0139", \
-            "0.0137, 0.01371, 0.01378, 0.01372, 0.01373, 0.01373", \
-            "0.0143, 0.0143, 0.01431, 0.01432, 0.01432, 0.01432", \
-            "0.01776, 0.01775, 0.01775, 0.01774, 0.01774, 0.01773", \
-            "0.02286, 0.02284, 0.02284, 0.02283, 0.02283, 0.02283" \
+            "0.01563, 0.01561, 0.01556, 0.01551, 0.01574, 0.01573", \
+            "0.01552, 0.01553, 0.01556, 0.01556, 0.01557, 0.01557", \
+            "0.01625, 0.01625, 0.01626, 0.0163, 0.0163, 0.0163", \
+            "0.02038, 0.02037, 0.02037, 0.02036, 0.02036, 0.02036", \
+            "0.02644, 0.02643, 0.02642, 0.02642, 0.02642, 0.02641" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01378, 0.01378, 0.01379, 0.01378, 0.01391, 0.01391", \
-            "0.01367, 0.01367, 0.01373, 0.0136, 0.0136, 0.0136", \
-            "0.01427, 0.01427, 0.01426, 0.01425, 0.01425, 0.01425", \
-            "0.01769, 0.01769, 0.01769, 0.01768, 0.01768, 0.01768", \
-            "0.02274, 0.02274, 0.02275, 0.02275, 0.02275, 0.02275" \
+            "0.01558, 0.01558, 0.01557, 0.01555, 0.01572, 0.01571", \
+            "0.01547, 0.01547, 0.01545, 0.0154, 0.01538, 0.01538", \
+            "0.0162, 0.0162, 0.01621, 0.01597, 0.01621, 0.01621", \
+            "0.02028, 0.02028, 0.02029, 0.02029, 0.02027, 0.02027", \
+            "0.02628, 0.02629, 0.0263, 0.02629, 0.0263, 0.0263" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004039;
-      rise_capacitance : 0.004039;
-      rise_capacitance_range (0.004038, 0.004039);
-      fall_capacitance : 0.004039;
-      fall_capacitance_range (0.004039, 0.00404);
+      capacitance : 0.004579;
+      rise_capacitance : 0.004578;
+      rise_capacitance_range (0.004578, 0.004578);
+      fall_capacitance : 0.004579;
+      fall_capacitance_range (0.004579, 0.004579);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003838");
+          values ("-0.0004799");
         }
         fall_power (scalar) {
-          values ("0.006593");
+          values ("0.007392");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006312;
-      rise_capacitance : 0.006312;
-      rise_capacitance_range (0.006284, 0.00634);
-      fall_capacitance : 0.006313;
-      fall_capacitance_range (0.006285, 0.006341);
+      capacitance : 0.007166;
+      rise_capacitance : 0.007166;
+      rise_capacitance_range (0.007134, 0.007197);
+      fall_capacitance : 0.007167;
+      fall_capacitance_range (0.007135, 0.007198);
     }
   }
 }

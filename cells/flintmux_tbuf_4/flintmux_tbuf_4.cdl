@@ -3,22 +3,31 @@
 * Cell Name:    flintmux_tbuf_4
 * View Name:    schematic (hand-written; the LVS reference, never derived from layout)
 * Function:     Y = A when TE_B = 0; Y = Z when TE_B = 1
-* Drive:        x4 of flintmux_tinv_1 (0.64/0.90 um): output stage of
-*               3 fingers x 0.86/1.20 um = 2.58/3.60 um; enable device
-*               at the rail, data device at Y, one stack node per strip (nm, pm).
+* Topology:     NAND/NOR pre-drivers and an unstacked output pair, as flintmux_tbuf_16
+*               (flintmux/layout/generators/tbufnn.py, pre_fingers=1):
+*               PG = NAND(A, TE) gates the output PMOS, NG = NOR(A, TE_B) the
+*               output NMOS; TE_B = 1 gives PG = 1, NG = 0: both off, Y floats.
+* Drive:        output 2 fingers, 1.72/2.40 um, one device per rail (no stack):
+*               about 4x flintmux_tbuf_1's output current (bench/tristate_sizing.py).
+*               Pre-drivers: one finger of 0.86/1.20 um per device; the enable
+*               inverter two fingers (its rail columns join NAND and NOR on one diffusion).
 ************************************************************************
 .SUBCKT flintmux_tbuf_4 A TE_B Y VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
-* enable inverter TE_B -> TE (1 finger)
-MN0 TE TE_B VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
-MP0 TE TE_B VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
-* pre-inverter A -> AB (1 finger: a taper of 1:3 into the output stage; the same area x
-* delay at 40 fF as 2 fingers in 2 sites less and half the A capacitance, bench/tristate_sizing.py)
-MN3 AB A VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
-MP3 AB A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
-* output stage
-MN1 nm TE VSS VSS sg13_lv_nmos w=2.58u l=0.13u ng=3 m=1
-MN2 Y AB nm VSS sg13_lv_nmos w=2.58u l=0.13u ng=3 m=1
-MP1 pm TE_B VDD VDD sg13_lv_pmos w=3.60u l=0.13u ng=3 m=1
-MP2 Y AB pm VDD sg13_lv_pmos w=3.60u l=0.13u ng=3 m=1
+* enable inverter TE_B -> TE (2 fingers)
+MN0 TE TE_B VSS VSS sg13_lv_nmos w=1.72u l=0.13u ng=2 m=1
+MP0 TE TE_B VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 m=1
+* NAND(A, TE) -> PG (A at the output node of the NMOS stack)
+MN1 x1 TE VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
+MN2 PG A x1 VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
+MP1 PG A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+MP2 PG TE VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+* NOR(A, TE_B) -> NG (A at the output node of the PMOS stack)
+MN3 NG A VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
+MN4 NG TE_B VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1
+MP3 x2 TE_B VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+MP4 NG A x2 VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+* output pair
+MN5 Y NG VSS VSS sg13_lv_nmos w=1.72u l=0.13u ng=2 m=1
+MP5 Y PG VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 m=1
 .ENDS

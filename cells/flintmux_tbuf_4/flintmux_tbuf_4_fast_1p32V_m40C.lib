@@ -50,23 +50,23 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_4) {
-    area : 23.5872;
+    area : 21.7728;
     cell_footprint : "tbuf";
-    cell_leakage_power : 657;
+    cell_leakage_power : 496.4;
     leakage_power () {
-      value : 1375;
+      value : 923.7;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 128.3;
+      value : 251.8;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1026;
+      value : 646.4;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 99.33;
+      value : 163.8;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05243, 0.07354, 0.1432, 0.3232, 0.7273, 1.4", \
-            "0.08279, 0.1031, 0.1728, 0.3524, 0.7572, 1.43", \
-            "0.1337, 0.1559, 0.2244, 0.4051, 0.8092, 1.482", \
-            "0.2275, 0.2563, 0.3288, 0.507, 0.91, 1.582", \
-            "0.2978, 0.3304, 0.4132, 0.5922, 0.9956, 1.667" \
+            "0.04955, 0.0667, 0.1175, 0.2482, 0.5414, 1.032", \
+            "0.07448, 0.09226, 0.1435, 0.2748, 0.5683, 1.058", \
+            "0.1145, 0.136, 0.189, 0.3215, 0.6155, 1.105", \
+            "0.1894, 0.2246, 0.2893, 0.4234, 0.7185, 1.209", \
+            "0.2458, 0.2945, 0.3774, 0.5197, 0.8203, 1.311" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02053, 0.04498, 0.1401, 0.3946, 0.9674, 1.922", \
-            "0.02201, 0.04543, 0.1402, 0.3947, 0.9674, 1.922", \
-            "0.03166, 0.05162, 0.1415, 0.3952, 0.9673, 1.922", \
-            "0.05662, 0.07671, 0.1523, 0.3983, 0.9684, 1.922", \
-            "0.0816, 0.1019, 0.1735, 0.4071, 0.9727, 1.923" \
+            "0.01472, 0.03303, 0.1031, 0.2943, 0.7255, 1.444", \
+            "0.01682, 0.03428, 0.1033, 0.2946, 0.7254, 1.444", \
+            "0.02535, 0.04061, 0.1061, 0.2958, 0.7255, 1.444", \
+            "0.04817, 0.06507, 0.1196, 0.3005, 0.7287, 1.446", \
+            "0.07061, 0.09127, 0.1433, 0.3148, 0.7372, 1.45" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05741, 0.07441, 0.1245, 0.251, 0.5356, 1.009", \
-            "0.08738, 0.104, 0.1542, 0.2805, 0.5651, 1.037", \
-            "0.1392, 0.1583, 0.2094, 0.3367, 0.6206, 1.094", \
-            "0.2298, 0.2544, 0.3132, 0.4399, 0.7227, 1.195", \
-            "0.294, 0.3224, 0.3914, 0.5228, 0.8072, 1.279" \
+            "0.0583, 0.07474, 0.1167, 0.2171, 0.4406, 0.8149", \
+            "0.08277, 0.0997, 0.1423, 0.2431, 0.4672, 0.8405", \
+            "0.122, 0.1426, 0.1886, 0.2922, 0.5168, 0.8901", \
+            "0.1988, 0.231, 0.2886, 0.3953, 0.6216, 0.997", \
+            "0.2598, 0.3037, 0.3773, 0.4941, 0.727, 1.103" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01842, 0.03448, 0.09735, 0.2689, 0.6556, 1.3", \
-            "0.0196, 0.03511, 0.09764, 0.2695, 0.6557, 1.3", \
-            "0.03029, 0.04386, 0.1009, 0.27, 0.6555, 1.3", \
-            "0.05684, 0.07023, 0.118, 0.2759, 0.6582, 1.301", \
-            "0.08208, 0.09594, 0.143, 0.2896, 0.665, 1.304" \
+            "0.01493, 0.02927, 0.07892, 0.2153, 0.5264, 1.045", \
+            "0.01697, 0.03043, 0.07935, 0.2155, 0.5265, 1.045", \
+            "0.025, 0.03771, 0.08443, 0.2185, 0.527, 1.045", \
+            "0.04562, 0.05978, 0.1001, 0.2256, 0.5322, 1.049", \
+            "0.0664, 0.08328, 0.1237, 0.2424, 0.5429, 1.055" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02749, 0.04647, 0.1142, 0.2934, 0.6968, 1.369", \
-            "0.0413, 0.06596, 0.1357, 0.3153, 0.7187, 1.391", \
-            "0.04121, 0.08871, 0.1904, 0.3789, 0.7831, 1.456", \
-            "-0.09048, 0.02885, 0.2545, 0.5692, 1.036, 1.712", \
-            "-0.3582, -0.1626, 0.1992, 0.6721, 1.292, 2.047" \
+            "0.067, 0.08359, 0.1341, 0.2648, 0.5589, 1.048", \
+            "0.08625, 0.103, 0.1538, 0.2847, 0.5786, 1.068", \
+            "0.1117, 0.1285, 0.1793, 0.3134, 0.6051, 1.094", \
+            "0.157, 0.1748, 0.226, 0.3579, 0.6513, 1.14", \
+            "0.1873, 0.2066, 0.2586, 0.39, 0.6835, 1.173" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02006, 0.04465, 0.1401, 0.3947, 0.9675, 1.922", \
-            "0.02804, 0.05081, 0.1408, 0.395, 0.9675, 1.922", \
-            "0.05844, 0.08776, 0.1711, 0.4006, 0.9674, 1.922", \
-            "0.1616, 0.2148, 0.3303, 0.5517, 1.029, 1.929", \
-            "0.2792, 0.3561, 0.5148, 0.7734, 1.246, 2.046" \
+            "0.01569, 0.03371, 0.1032, 0.2943, 0.7256, 1.444", \
+            "0.01575, 0.03389, 0.1034, 0.2947, 0.7256, 1.444", \
+            "0.01598, 0.034, 0.1033, 0.2949, 0.7257, 1.444", \
+            "0.01792, 0.03545, 0.1039, 0.295, 0.7256, 1.444", \
+            "0.02069, 0.0377, 0.1048, 0.2951, 0.7258, 1.444" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04738, 0.0633, 0.1126, 0.2392, 0.5237, 0.9967", \
-            "0.07362, 0.09005, 0.1398, 0.2661, 0.5511, 1.024", \
-            "0.1105, 0.1294, 0.181, 0.3089, 0.5929, 1.066", \
-            "0.1698, 0.1973, 0.2575, 0.3875, 0.6724, 1.146", \
-            "0.2047, 0.241, 0.3128, 0.4489, 0.7368, 1.211" \
+            "0.06191, 0.07803, 0.12, 0.2203, 0.4439, 0.8178", \
+            "0.08254, 0.09912, 0.1413, 0.2421, 0.4663, 0.8396", \
+            "0.1154, 0.136, 0.1818, 0.2842, 0.5085, 0.8817", \
+            "0.1809, 0.2124, 0.2708, 0.3788, 0.6048, 0.9788", \
+            "0.2274, 0.2692, 0.3419, 0.4613, 0.6961, 1.072" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01647, 0.034, 0.09738, 0.2689, 0.6557, 1.3", \
-            "0.0172, 0.0345, 0.09768, 0.2692, 0.6556, 1.3", \
-            "0.02119, 0.03765, 0.09905, 0.2698, 0.6558, 1.3", \
-            "0.0341, 0.05023, 0.1065, 0.272, 0.6566, 1.3", \
-            "0.04775, 0.06461, 0.1188, 0.2785, 0.6598, 1.302" \
+            "0.0162, 0.03042, 0.07931, 0.2153, 0.5266, 1.045", \
+            "0.01736, 0.03111, 0.07969, 0.2157, 0.5265, 1.046", \
+            "0.02389, 0.03764, 0.08414, 0.2177, 0.5268, 1.046", \
+            "0.04222, 0.05753, 0.1005, 0.2264, 0.5311, 1.048", \
+            "0.05968, 0.07758, 0.1216, 0.2444, 0.5445, 1.054" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03571, 0.03571, 0.03571, 0.03571, 0.03571, 0.03571", \
-            "0.06033, 0.06033, 0.06033, 0.06033, 0.06033, 0.06033", \
-            "0.09187, 0.09187, 0.09187, 0.09187, 0.09187, 0.09187", \
-            "0.1514, 0.1514, 0.1514, 0.1514, 0.1514, 0.1514", \
-            "0.193, 0.193, 0.193, 0.193, 0.193, 0.193" \
+            "0.02488, 0.02488, 0.02488, 0.02488, 0.02488, 0.02488", \
+            "0.04919, 0.04919, 0.04919, 0.04919, 0.04919, 0.04919", \
+            "0.08104, 0.08104, 0.08104, 0.08104, 0.08104, 0.08104", \
+            "0.1312, 0.1312, 0.1312, 0.1312, 0.1312, 0.1312", \
+            "0.1608, 0.1608, 0.1608, 0.1608, 0.1608, 0.1608" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01849, 0.01849, 0.01849, 0.01849, 0.01849, 0.01849", \
-            "0.03601, 0.03601, 0.03601, 0.03601, 0.03601, 0.03601", \
-            "0.07007, 0.07007, 0.07007, 0.07007, 0.07007, 0.07007", \
-            "0.1714, 0.1714, 0.1714, 0.1714, 0.1714, 0.1714", \
-            "0.2799, 0.2799, 0.2799, 0.2799, 0.2799, 0.2799" \
+            "0.01308, 0.01308, 0.01308, 0.01308, 0.01308, 0.01308", \
+            "0.03689, 0.03689, 0.03689, 0.03689, 0.03689, 0.03689", \
+            "0.09301, 0.09301, 0.09301, 0.09301, 0.09301, 0.09301", \
+            "0.2694, 0.2694, 0.2694, 0.2694, 0.2694, 0.2694", \
+            "0.4744, 0.4744, 0.4744, 0.4744, 0.4744, 0.4744" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01942, 0.01942, 0.01942, 0.01942, 0.01942, 0.01942", \
-            "0.02394, 0.02394, 0.02394, 0.02394, 0.02394, 0.02394", \
-            "0.04717, 0.04717, 0.04717, 0.04717, 0.04717, 0.04717", \
-            "0.1425, 0.1425, 0.1425, 0.1425, 0.1425, 0.1425", \
-            "0.2704, 0.2704, 0.2704, 0.2704, 0.2704, 0.2704" \
+            "0.04291, 0.04291, 0.04291, 0.04291, 0.04291, 0.04291", \
+            "0.0624, 0.0624, 0.0624, 0.0624, 0.0624, 0.0624", \
+            "0.08986, 0.08986, 0.08986, 0.08986, 0.08986, 0.08986", \
+            "0.1396, 0.1396, 0.1396, 0.1396, 0.1396, 0.1396", \
+            "0.1743, 0.1743, 0.1743, 0.1743, 0.1743, 0.1743" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02549, 0.02549, 0.02549, 0.02549, 0.02549, 0.02549", \
-            "0.079, 0.079, 0.079, 0.079, 0.079, 0.079", \
-            "0.251, 0.251, 0.251, 0.251, 0.251, 0.251", \
-            "0.944, 0.944, 0.944, 0.944, 0.944, 0.944", \
-            "1.868, 1.868, 1.868, 1.868, 1.868, 1.868" \
+            "0.01776, 0.01776, 0.01776, 0.01776, 0.01776, 0.01776", \
+            "0.01992, 0.01992, 0.01992, 0.01992, 0.01992, 0.01992", \
+            "0.02794, 0.02794, 0.02794, 0.02794, 0.02794, 0.02794", \
+            "0.05173, 0.05173, 0.05173, 0.05173, 0.05173, 0.05173", \
+            "0.07459, 0.07459, 0.07459, 0.07459, 0.07459, 0.07459" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01757, 0.01903, 0.02035, 0.02066, 0.02107, 0.02118", \
-            "0.01727, 0.01807, 0.01962, 0.02009, 0.02036, 0.02045", \
-            "0.01985, 0.01976, 0.02059, 0.02178, 0.022, 0.02222", \
-            "0.03541, 0.03294, 0.03203, 0.03239, 0.03297, 0.03334", \
-            "0.05798, 0.05311, 0.05029, 0.04957, 0.04976, 0.05006" \
+            "0.01112, 0.01204, 0.01256, 0.01233, 0.01228, 0.01298", \
+            "0.01015, 0.01077, 0.01156, 0.01198, 0.01181, 0.01184", \
+            "0.01383, 0.01414, 0.0148, 0.01535, 0.01582, 0.01592", \
+            "0.0355, 0.03562, 0.03608, 0.03666, 0.03708, 0.03731", \
+            "0.06684, 0.06697, 0.06741, 0.06796, 0.06844, 0.06874" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02562, 0.02706, 0.02835, 0.02868, 0.02787, 0.02749", \
-            "0.02544, 0.02634, 0.02788, 0.02832, 0.02824, 0.02766", \
-            "0.02855, 0.02826, 0.02924, 0.03038, 0.03027, 0.02988", \
-            "0.04517, 0.04193, 0.0409, 0.04141, 0.04194, 0.04185", \
-            "0.06796, 0.06274, 0.05911, 0.05866, 0.05898, 0.0591" \
+            "0.0306, 0.03165, 0.03212, 0.03187, 0.03082, 0.03096", \
+            "0.03003, 0.0308, 0.03158, 0.03182, 0.03149, 0.03084", \
+            "0.03412, 0.03456, 0.03536, 0.03598, 0.03599, 0.03542", \
+            "0.05619, 0.05639, 0.05702, 0.05769, 0.05805, 0.05797", \
+            "0.0877, 0.0879, 0.08849, 0.08915, 0.08966, 0.08985" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04203, 0.04203, 0.04209, 0.04198, 0.04223, 0.04224", \
-            "0.04228, 0.04231, 0.04258, 0.04287, 0.04295, 0.04295", \
-            "0.04482, 0.04482, 0.04489, 0.04494, 0.04493, 0.04493", \
-            "0.05735, 0.05729, 0.05728, 0.05728, 0.05727, 0.05726", \
-            "0.075, 0.07496, 0.07488, 0.07487, 0.07486, 0.07486" \
+            "0.03522, 0.03522, 0.03516, 0.03519, 0.03548, 0.0354", \
+            "0.0359, 0.03589, 0.03607, 0.03585, 0.03595, 0.03595", \
+            "0.04136, 0.04136, 0.04139, 0.04234, 0.04263, 0.04263", \
+            "0.06734, 0.06734, 0.06736, 0.06704, 0.06698, 0.06699", \
+            "0.1037, 0.1036, 0.1037, 0.1036, 0.1037, 0.1037" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04131, 0.04131, 0.04134, 0.0413, 0.04147, 0.04145", \
-            "0.04154, 0.04154, 0.04164, 0.04156, 0.0413, 0.0413", \
-            "0.04406, 0.04406, 0.04404, 0.0439, 0.04434, 0.04435", \
-            "0.0564, 0.05642, 0.05642, 0.05638, 0.05632, 0.05632", \
-            "0.0739, 0.07393, 0.07396, 0.07403, 0.07406, 0.07406" \
+            "0.03857, 0.0386, 0.03853, 0.03843, 0.03812, 0.03858", \
+            "0.03932, 0.03933, 0.0394, 0.04026, 0.03977, 0.03977", \
+            "0.04628, 0.04627, 0.04628, 0.04622, 0.04648, 0.04648", \
+            "0.08251, 0.08252, 0.08255, 0.08262, 0.0825, 0.08251", \
+            "0.1334, 0.1335, 0.1336, 0.1336, 0.1336, 0.1336" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004807;
-      rise_capacitance : 0.004806;
-      rise_capacitance_range (0.004806, 0.004806);
-      fall_capacitance : 0.004807;
-      fall_capacitance_range (0.004807, 0.004807);
+      capacitance : 0.009317;
+      rise_capacitance : 0.009282;
+      rise_capacitance_range (0.006939, 0.01163);
+      fall_capacitance : 0.009352;
+      fall_capacitance_range (0.007078, 0.01163);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001246");
+          values ("-0.004974");
         }
         fall_power (scalar) {
-          values ("0.01469");
+          values ("0.005551");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01129;
-      rise_capacitance : 0.01129;
-      rise_capacitance_range (0.01121, 0.01137);
-      fall_capacitance : 0.0113;
-      fall_capacitance_range (0.01121, 0.01138);
+      capacitance : 0.01411;
+      rise_capacitance : 0.01411;
+      rise_capacitance_range (0.0135, 0.01473);
+      fall_capacitance : 0.01411;
+      fall_capacitance_range (0.0135, 0.01473);
     }
   }
 }

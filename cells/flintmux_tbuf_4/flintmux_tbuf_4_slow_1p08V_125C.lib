@@ -50,23 +50,23 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_4) {
-    area : 23.5872;
+    area : 21.7728;
     cell_footprint : "tbuf";
-    cell_leakage_power : 1318;
+    cell_leakage_power : 1935;
     leakage_power () {
-      value : 1887;
+      value : 1834;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1056;
+      value : 2024;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1188;
+      value : 2172;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 1142;
+      value : 1710;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.116, 0.1672, 0.3401, 0.7906, 1.804, 3.492", \
-            "0.1512, 0.2018, 0.3753, 0.8266, 1.839, 3.527", \
-            "0.2452, 0.2946, 0.4673, 0.92, 1.933, 3.621", \
-            "0.4446, 0.5049, 0.6744, 1.124, 2.137, 3.824", \
-            "0.5921, 0.6665, 0.8424, 1.288, 2.298, 3.984" \
+            "0.1129, 0.153, 0.2766, 0.5985, 1.326, 2.536", \
+            "0.141, 0.1807, 0.3051, 0.6284, 1.355, 2.565", \
+            "0.2193, 0.2617, 0.3873, 0.7111, 1.438, 2.648", \
+            "0.3731, 0.4324, 0.5642, 0.8894, 1.616, 2.826", \
+            "0.4833, 0.5622, 0.7093, 1.034, 1.761, 2.972" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04731, 0.1076, 0.3396, 0.959, 2.352, 4.675", \
-            "0.04742, 0.1077, 0.3398, 0.9591, 2.352, 4.675", \
-            "0.05417, 0.1095, 0.3399, 0.959, 2.352, 4.675", \
-            "0.0957, 0.1381, 0.3461, 0.9605, 2.352, 4.675", \
-            "0.1364, 0.1802, 0.3612, 0.9646, 2.354, 4.675" \
+            "0.03354, 0.07738, 0.2475, 0.7093, 1.749, 3.483", \
+            "0.03385, 0.07763, 0.2478, 0.7095, 1.749, 3.483", \
+            "0.04134, 0.08242, 0.2484, 0.7095, 1.749, 3.483", \
+            "0.0764, 0.1097, 0.2583, 0.7141, 1.751, 3.483", \
+            "0.109, 0.1457, 0.2759, 0.718, 1.755, 3.485" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1277, 0.1671, 0.2857, 0.5897, 1.274, 2.412", \
-            "0.1618, 0.201, 0.3199, 0.6248, 1.308, 2.447", \
-            "0.2584, 0.2978, 0.417, 0.7226, 1.406, 2.545", \
-            "0.4653, 0.5163, 0.6403, 0.9436, 1.626, 2.764", \
-            "0.6153, 0.6776, 0.8141, 1.115, 1.795, 2.931" \
+            "0.1412, 0.1805, 0.2827, 0.5314, 1.092, 2.023", \
+            "0.1659, 0.2049, 0.3076, 0.5576, 1.117, 2.048", \
+            "0.245, 0.2873, 0.392, 0.6427, 1.202, 2.134", \
+            "0.4, 0.4571, 0.5735, 0.8292, 1.392, 2.323", \
+            "0.5129, 0.5863, 0.7189, 0.9762, 1.539, 2.474" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04272, 0.07988, 0.227, 0.6278, 1.531, 3.035", \
-            "0.0429, 0.08005, 0.2275, 0.6279, 1.531, 3.035", \
-            "0.04953, 0.0833, 0.2276, 0.628, 1.531, 3.035", \
-            "0.09349, 0.121, 0.2431, 0.6316, 1.531, 3.035", \
-            "0.1357, 0.1645, 0.2694, 0.6394, 1.535, 3.037" \
+            "0.0358, 0.06977, 0.1888, 0.518, 1.267, 2.516", \
+            "0.03612, 0.07015, 0.1892, 0.5181, 1.267, 2.516", \
+            "0.04357, 0.07559, 0.1903, 0.5182, 1.267, 2.516", \
+            "0.07747, 0.1051, 0.2087, 0.5297, 1.272, 2.516", \
+            "0.1089, 0.1389, 0.2309, 0.5349, 1.28, 2.524" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05729, 0.1021, 0.2656, 0.7013, 1.681, 3.314", \
-            "0.08683, 0.1325, 0.2969, 0.7321, 1.712, 3.345", \
-            "0.136, 0.2025, 0.3766, 0.8131, 1.793, 3.426", \
-            "0.1725, 0.3273, 0.6343, 1.132, 2.115, 3.749", \
-            "0.09339, 0.3509, 0.828, 1.5, 2.541, 4.178" \
+            "0.1532, 0.1915, 0.3125, 0.6319, 1.348, 2.54", \
+            "0.1853, 0.2238, 0.3453, 0.663, 1.378, 2.569", \
+            "0.2441, 0.2826, 0.4052, 0.7237, 1.439, 2.63", \
+            "0.3524, 0.3915, 0.5135, 0.8316, 1.546, 2.738", \
+            "0.4333, 0.4737, 0.596, 0.914, 1.629, 2.82" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04763, 0.1073, 0.3397, 0.9594, 2.353, 4.677", \
-            "0.04878, 0.1074, 0.3399, 0.9595, 2.353, 4.677", \
-            "0.07701, 0.1346, 0.3449, 0.9595, 2.353, 4.676", \
-            "0.1974, 0.283, 0.4938, 1.01, 2.353, 4.676", \
-            "0.3436, 0.4639, 0.7173, 1.217, 2.42, 4.677" \
+            "0.03576, 0.07888, 0.2478, 0.7095, 1.75, 3.484", \
+            "0.0358, 0.07894, 0.248, 0.7097, 1.75, 3.484", \
+            "0.0361, 0.07917, 0.2483, 0.7096, 1.75, 3.484", \
+            "0.03725, 0.07999, 0.2481, 0.7097, 1.75, 3.484", \
+            "0.03999, 0.08192, 0.2488, 0.7097, 1.75, 3.484" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1075, 0.1445, 0.2612, 0.5631, 1.244, 2.375", \
-            "0.1416, 0.1787, 0.2958, 0.5981, 1.277, 2.408", \
-            "0.2242, 0.2632, 0.3816, 0.6846, 1.364, 2.495", \
-            "0.3794, 0.4294, 0.5559, 0.8609, 1.541, 2.672", \
-            "0.4867, 0.5497, 0.6892, 0.9966, 1.678, 2.81" \
+            "0.147, 0.1854, 0.2873, 0.5349, 1.093, 2.02", \
+            "0.1761, 0.2145, 0.3167, 0.5653, 1.122, 2.049", \
+            "0.2495, 0.2903, 0.3933, 0.6423, 1.199, 2.126", \
+            "0.3998, 0.4559, 0.5728, 0.8257, 1.383, 2.31", \
+            "0.5102, 0.5829, 0.7176, 0.9755, 1.534, 2.462" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03852, 0.07909, 0.2271, 0.628, 1.531, 3.036", \
-            "0.03865, 0.07923, 0.2276, 0.6281, 1.531, 3.036", \
-            "0.04138, 0.0812, 0.228, 0.6281, 1.531, 3.036", \
-            "0.05866, 0.09568, 0.2339, 0.6298, 1.532, 3.036", \
-            "0.07824, 0.115, 0.2447, 0.6312, 1.533, 3.037" \
+            "0.0389, 0.07238, 0.1897, 0.5182, 1.267, 2.517", \
+            "0.03896, 0.07243, 0.19, 0.5181, 1.267, 2.517", \
+            "0.04348, 0.07573, 0.1906, 0.5184, 1.267, 2.517", \
+            "0.07114, 0.1026, 0.2086, 0.5259, 1.27, 2.517", \
+            "0.1009, 0.1342, 0.232, 0.5344, 1.275, 2.521" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07211, 0.07211, 0.07211, 0.07211, 0.07211, 0.07211", \
-            "0.107, 0.107, 0.107, 0.107, 0.107, 0.107", \
-            "0.168, 0.168, 0.168, 0.168, 0.168, 0.168", \
-            "0.2852, 0.2852, 0.2852, 0.2852, 0.2852, 0.2852", \
-            "0.3684, 0.3684, 0.3684, 0.3684, 0.3684, 0.3684" \
+            "0.04553, 0.04553, 0.04553, 0.04553, 0.04553, 0.04553", \
+            "0.08172, 0.08172, 0.08172, 0.08172, 0.08172, 0.08172", \
+            "0.1457, 0.1457, 0.1457, 0.1457, 0.1457, 0.1457", \
+            "0.2617, 0.2617, 0.2617, 0.2617, 0.2617, 0.2617", \
+            "0.337, 0.337, 0.337, 0.337, 0.337, 0.337" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04334, 0.04334, 0.04334, 0.04334, 0.04334, 0.04334", \
-            "0.05706, 0.05706, 0.05706, 0.05706, 0.05706, 0.05706", \
-            "0.1053, 0.1053, 0.1053, 0.1053, 0.1053, 0.1053", \
-            "0.2498, 0.2498, 0.2498, 0.2498, 0.2498, 0.2498", \
-            "0.3986, 0.3986, 0.3986, 0.3986, 0.3986, 0.3986" \
+            "0.0253, 0.0253, 0.0253, 0.0253, 0.0253, 0.0253", \
+            "0.04537, 0.04537, 0.04537, 0.04537, 0.04537, 0.04537", \
+            "0.1121, 0.1121, 0.1121, 0.1121, 0.1121, 0.1121", \
+            "0.3186, 0.3186, 0.3186, 0.3186, 0.3186, 0.3186", \
+            "0.5405, 0.5405, 0.5405, 0.5405, 0.5405, 0.5405" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03884, 0.03884, 0.03884, 0.03884, 0.03884, 0.03884", \
-            "0.04452, 0.04452, 0.04452, 0.04452, 0.04452, 0.04452", \
-            "0.03839, 0.03839, 0.03839, 0.03839, 0.03839, 0.03839", \
-            "0.04986, 0.04986, 0.04986, 0.04986, 0.04986, 0.04986", \
-            "0.06604, 0.06604, 0.06604, 0.06604, 0.06604, 0.06604" \
+            "0.08715, 0.08715, 0.08715, 0.08715, 0.08715, 0.08715", \
+            "0.1192, 0.1192, 0.1192, 0.1192, 0.1192, 0.1192", \
+            "0.176, 0.176, 0.176, 0.176, 0.176, 0.176", \
+            "0.2838, 0.2838, 0.2838, 0.2838, 0.2838, 0.2838", \
+            "0.3602, 0.3602, 0.3602, 0.3602, 0.3602, 0.3602" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04011, 0.04011, 0.04011, 0.04011, 0.04011, 0.04011", \
-            "0.09744, 0.09744, 0.09744, 0.09744, 0.09744, 0.09744", \
-            "0.2489, 0.2489, 0.2489, 0.2489, 0.2489, 0.2489", \
-            "0.896, 0.896, 0.896, 0.896, 0.896, 0.896", \
-            "1.76, 1.76, 1.76, 1.76, 1.76, 1.76" \
+            "0.03838, 0.03838, 0.03838, 0.03838, 0.03838, 0.03838", \
+            "0.03918, 0.03918, 0.03918, 0.03918, 0.03918, 0.03918", \
+            "0.04664, 0.04664, 0.04664, 0.04664, 0.04664, 0.04664", \
+            "0.07955, 0.07955, 0.07955, 0.07955, 0.07955, 0.07955", \
+            "0.1131, 0.1131, 0.1131, 0.1131, 0.1131, 0.1131" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01135, 0.01231, 0.01294, 0.01326, 0.0132, 0.01321", \
-            "0.01107, 0.01182, 0.01246, 0.01265, 0.01273, 0.01275", \
-            "0.01082, 0.01128, 0.01215, 0.0127, 0.01293, 0.01301", \
-            "0.01225, 0.01223, 0.01268, 0.01329, 0.01371, 0.0139", \
-            "0.01504, 0.01454, 0.01462, 0.01509, 0.01555, 0.0158" \
+            "0.007948, 0.008507, 0.008707, 0.008651, 0.008625, 0.008616", \
+            "0.006972, 0.007399, 0.007757, 0.00772, 0.007721, 0.007719", \
+            "0.006602, 0.006938, 0.007389, 0.007738, 0.007841, 0.007869", \
+            "0.00896, 0.009108, 0.009447, 0.009783, 0.009989, 0.01008", \
+            "0.01322, 0.01326, 0.01351, 0.01383, 0.01406, 0.01419" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01606, 0.0172, 0.01788, 0.01799, 0.01801, 0.01775", \
-            "0.01594, 0.01679, 0.01746, 0.01756, 0.01757, 0.01736", \
-            "0.01572, 0.01628, 0.0172, 0.01765, 0.01774, 0.01761", \
-            "0.01728, 0.01716, 0.01771, 0.01835, 0.01864, 0.01862", \
-            "0.0202, 0.01943, 0.01951, 0.02006, 0.02046, 0.02055" \
+            "0.01972, 0.02064, 0.02075, 0.0205, 0.02029, 0.02006", \
+            "0.01912, 0.01963, 0.01986, 0.01979, 0.01967, 0.01945", \
+            "0.01879, 0.01922, 0.0197, 0.01997, 0.01992, 0.01969", \
+            "0.02102, 0.02121, 0.02164, 0.02199, 0.0221, 0.022", \
+            "0.02511, 0.02516, 0.02548, 0.02585, 0.02606, 0.02605" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02588, 0.02579, 0.02588, 0.02575, 0.02575, 0.02575", \
-            "0.02557, 0.02557, 0.02524, 0.02534, 0.02534, 0.02534", \
-            "0.02566, 0.02566, 0.02574, 0.02573, 0.02573, 0.02573", \
-            "0.02696, 0.02696, 0.02697, 0.02697, 0.02696, 0.02697", \
-            "0.02915, 0.02914, 0.02914, 0.02914, 0.02914, 0.02914" \
+            "0.02233, 0.02235, 0.02236, 0.02225, 0.02247, 0.02248", \
+            "0.02183, 0.02183, 0.02177, 0.02174, 0.02175, 0.02175", \
+            "0.02207, 0.02207, 0.02211, 0.02216, 0.02216, 0.02216", \
+            "0.02497, 0.02497, 0.02498, 0.02497, 0.02497, 0.02498", \
+            "0.02969, 0.02969, 0.0297, 0.02969, 0.02969, 0.02969" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02554, 0.0256, 0.02561, 0.02578, 0.02577, 0.02577", \
-            "0.0253, 0.0253, 0.02511, 0.02507, 0.02507, 0.02507", \
-            "0.02538, 0.02538, 0.02543, 0.02555, 0.02556, 0.02556", \
-            "0.02667, 0.02667, 0.02667, 0.02666, 0.02666, 0.02667", \
-            "0.02882, 0.02882, 0.02882, 0.02882, 0.02882, 0.02882" \
+            "0.02411, 0.02449, 0.02448, 0.0242, 0.02463, 0.02463", \
+            "0.02389, 0.0239, 0.02384, 0.02371, 0.02371, 0.02371", \
+            "0.02419, 0.02419, 0.02421, 0.02408, 0.02408, 0.02408", \
+            "0.02774, 0.02774, 0.02774, 0.02776, 0.02776, 0.02776", \
+            "0.03412, 0.03412, 0.03412, 0.03413, 0.03413, 0.03413" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004365;
-      rise_capacitance : 0.004365;
-      rise_capacitance_range (0.004365, 0.004365);
-      fall_capacitance : 0.004365;
-      fall_capacitance_range (0.004365, 0.004365);
+      capacitance : 0.008656;
+      rise_capacitance : 0.008625;
+      rise_capacitance_range (0.006508, 0.01074);
+      fall_capacitance : 0.008687;
+      fall_capacitance_range (0.00663, 0.01074);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001302");
+          values ("-0.003115");
         }
         fall_power (scalar) {
-          values ("0.009133");
+          values ("0.003453");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0102;
-      rise_capacitance : 0.0102;
-      rise_capacitance_range (0.01013, 0.01028);
-      fall_capacitance : 0.0102;
-      fall_capacitance_range (0.01013, 0.01028);
+      capacitance : 0.0128;
+      rise_capacitance : 0.0128;
+      rise_capacitance_range (0.01221, 0.01338);
+      fall_capacitance : 0.0128;
+      fall_capacitance_range (0.01221, 0.01338);
     }
   }
 }

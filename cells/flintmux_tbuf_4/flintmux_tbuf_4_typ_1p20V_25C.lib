@@ -50,23 +50,23 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tbuf_4) {
-    area : 23.5872;
+    area : 21.7728;
     cell_footprint : "tbuf";
-    cell_leakage_power : 308.1;
+    cell_leakage_power : 330.2;
     leakage_power () {
-      value : 512.6;
+      value : 437;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 143.6;
+      value : 256.2;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 400.9;
+      value : 412.1;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 175.5;
+      value : 215.4;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07522, 0.1081, 0.2183, 0.5047, 1.148, 2.22", \
-            "0.1093, 0.1414, 0.2516, 0.5374, 1.181, 2.252", \
-            "0.1819, 0.2143, 0.3236, 0.6112, 1.255, 2.327", \
-            "0.3184, 0.361, 0.4699, 0.7546, 1.397, 2.469", \
-            "0.4188, 0.4694, 0.5881, 0.8694, 1.51, 2.581" \
+            "0.07146, 0.09715, 0.1762, 0.3818, 0.8451, 1.617", \
+            "0.09998, 0.1255, 0.2049, 0.4105, 0.8735, 1.645", \
+            "0.1575, 0.1865, 0.2679, 0.475, 0.9382, 1.71", \
+            "0.2614, 0.3055, 0.3942, 0.6013, 1.066, 1.837", \
+            "0.3363, 0.3958, 0.5011, 0.711, 1.175, 1.948" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03053, 0.06941, 0.219, 0.6183, 1.517, 3.014", \
-            "0.03081, 0.06955, 0.2191, 0.6184, 1.517, 3.014", \
-            "0.04071, 0.07363, 0.2195, 0.6186, 1.517, 3.014", \
-            "0.07271, 0.1016, 0.227, 0.6206, 1.517, 3.014", \
-            "0.1031, 0.1341, 0.2444, 0.625, 1.519, 3.015" \
+            "0.02145, 0.04988, 0.1599, 0.4585, 1.131, 2.252", \
+            "0.02203, 0.05023, 0.16, 0.4589, 1.131, 2.252", \
+            "0.03142, 0.05618, 0.1623, 0.4591, 1.131, 2.252", \
+            "0.05894, 0.08176, 0.1714, 0.4628, 1.134, 2.253", \
+            "0.08398, 0.1113, 0.1913, 0.4688, 1.136, 2.255" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08438, 0.1091, 0.1816, 0.3655, 0.7789, 1.467", \
-            "0.1171, 0.1416, 0.2144, 0.3984, 0.8113, 1.499", \
-            "0.1928, 0.2192, 0.2927, 0.4774, 0.8903, 1.578", \
-            "0.3315, 0.367, 0.4478, 0.6307, 1.042, 1.729", \
-            "0.431, 0.4731, 0.5667, 0.7506, 1.16, 1.846" \
+            "0.09004, 0.1147, 0.1774, 0.3271, 0.6627, 1.221", \
+            "0.1162, 0.1407, 0.2038, 0.354, 0.6892, 1.247", \
+            "0.175, 0.2035, 0.2709, 0.4231, 0.7582, 1.316", \
+            "0.2816, 0.323, 0.4004, 0.5552, 0.8934, 1.453", \
+            "0.3627, 0.4173, 0.5111, 0.6725, 1.01, 1.571" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02714, 0.04985, 0.139, 0.3829, 0.9324, 1.848", \
-            "0.02728, 0.05001, 0.1394, 0.3829, 0.9325, 1.848", \
-            "0.03796, 0.05736, 0.1414, 0.3832, 0.9324, 1.848", \
-            "0.07237, 0.09047, 0.1586, 0.3888, 0.9345, 1.849", \
-            "0.104, 0.1236, 0.1856, 0.3982, 0.9384, 1.851" \
+            "0.02252, 0.04352, 0.1156, 0.3139, 0.7667, 1.522", \
+            "0.02292, 0.04392, 0.1159, 0.3143, 0.7667, 1.522", \
+            "0.03237, 0.05155, 0.1212, 0.3153, 0.7667, 1.522", \
+            "0.0584, 0.07674, 0.1357, 0.3231, 0.7734, 1.525", \
+            "0.08256, 0.1043, 0.1594, 0.3343, 0.7766, 1.53" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03985, 0.06933, 0.1766, 0.4614, 1.103, 2.173", \
-            "0.06283, 0.09507, 0.2029, 0.4885, 1.13, 2.2", \
-            "0.08995, 0.1451, 0.2751, 0.5619, 1.204, 2.274", \
-            "0.05444, 0.1892, 0.4485, 0.8387, 1.497, 2.568", \
-            "-0.09966, 0.1217, 0.5328, 1.088, 1.876, 2.959" \
+            "0.09783, 0.1226, 0.201, 0.4064, 0.871, 1.642", \
+            "0.1249, 0.1497, 0.2292, 0.4365, 0.8987, 1.669", \
+            "0.1642, 0.1892, 0.2682, 0.4758, 0.9381, 1.709", \
+            "0.2367, 0.2624, 0.3414, 0.5476, 1.01, 1.78", \
+            "0.2891, 0.3163, 0.396, 0.602, 1.064, 1.835" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03054, 0.06905, 0.219, 0.6185, 1.517, 3.015", \
-            "0.0353, 0.07128, 0.2194, 0.6188, 1.517, 3.015", \
-            "0.06429, 0.105, 0.234, 0.6185, 1.517, 3.015", \
-            "0.1712, 0.2381, 0.3911, 0.7154, 1.532, 3.015", \
-            "0.2964, 0.3921, 0.5881, 0.9412, 1.667, 3.044" \
+            "0.02277, 0.05072, 0.16, 0.4587, 1.131, 2.252", \
+            "0.02277, 0.05086, 0.1603, 0.459, 1.131, 2.252", \
+            "0.02305, 0.05094, 0.1602, 0.459, 1.131, 2.252", \
+            "0.02467, 0.05201, 0.1606, 0.459, 1.131, 2.252", \
+            "0.02749, 0.05416, 0.161, 0.4591, 1.131, 2.252" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06998, 0.09323, 0.1649, 0.3488, 0.7629, 1.45", \
-            "0.1022, 0.1255, 0.1973, 0.3808, 0.7933, 1.48", \
-            "0.1602, 0.1861, 0.26, 0.4451, 0.8577, 1.545", \
-            "0.2595, 0.2952, 0.3777, 0.5643, 0.9779, 1.665", \
-            "0.3258, 0.372, 0.4669, 0.6581, 1.072, 1.761" \
+            "0.09505, 0.1192, 0.182, 0.3317, 0.6669, 1.225", \
+            "0.1208, 0.145, 0.2079, 0.3584, 0.6934, 1.251", \
+            "0.1737, 0.2016, 0.2677, 0.419, 0.7538, 1.312", \
+            "0.2723, 0.3131, 0.3916, 0.5468, 0.8829, 1.441", \
+            "0.3477, 0.4012, 0.4958, 0.6595, 0.9972, 1.556" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02404, 0.04912, 0.1391, 0.3829, 0.9326, 1.848", \
-            "0.02414, 0.04916, 0.1394, 0.3834, 0.9326, 1.849", \
-            "0.02816, 0.05217, 0.1405, 0.3833, 0.9325, 1.848", \
-            "0.04287, 0.0658, 0.147, 0.385, 0.9336, 1.849", \
-            "0.05838, 0.08207, 0.1593, 0.3889, 0.9344, 1.85" \
+            "0.02446, 0.04522, 0.1162, 0.314, 0.7667, 1.522", \
+            "0.02451, 0.04535, 0.1164, 0.3144, 0.7667, 1.522", \
+            "0.03106, 0.05129, 0.1202, 0.3148, 0.7668, 1.522", \
+            "0.05383, 0.07434, 0.1362, 0.3225, 0.7706, 1.524", \
+            "0.07551, 0.09881, 0.1587, 0.3351, 0.7751, 1.527" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04803, 0.04803, 0.04803, 0.04803, 0.04803, 0.04803", \
-            "0.07919, 0.07919, 0.07919, 0.07919, 0.07919, 0.07919", \
-            "0.1222, 0.1222, 0.1222, 0.1222, 0.1222, 0.1222", \
-            "0.2048, 0.2048, 0.2048, 0.2048, 0.2048, 0.2048", \
-            "0.2613, 0.2613, 0.2613, 0.2613, 0.2613, 0.2613" \
+            "0.03173, 0.03173, 0.03173, 0.03173, 0.03173, 0.03173", \
+            "0.06228, 0.06228, 0.06228, 0.06228, 0.06228, 0.06228", \
+            "0.1085, 0.1085, 0.1085, 0.1085, 0.1085, 0.1085", \
+            "0.1851, 0.1851, 0.1851, 0.1851, 0.1851, 0.1851", \
+            "0.2321, 0.2321, 0.2321, 0.2321, 0.2321, 0.2321" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02672, 0.02672, 0.02672, 0.02672, 0.02672, 0.02672", \
-            "0.04415, 0.04415, 0.04415, 0.04415, 0.04415, 0.04415", \
-            "0.08328, 0.08328, 0.08328, 0.08328, 0.08328, 0.08328", \
-            "0.2013, 0.2013, 0.2013, 0.2013, 0.2013, 0.2013", \
-            "0.3236, 0.3236, 0.3236, 0.3236, 0.3236, 0.3236" \
+            "0.01614, 0.01614, 0.01614, 0.01614, 0.01614, 0.01614", \
+            "0.03889, 0.03889, 0.03889, 0.03889, 0.03889, 0.03889", \
+            "0.09886, 0.09886, 0.09886, 0.09886, 0.09886, 0.09886", \
+            "0.2808, 0.2808, 0.2808, 0.2808, 0.2808, 0.2808", \
+            "0.4832, 0.4832, 0.4832, 0.4832, 0.4832, 0.4832" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02654, 0.02654, 0.02654, 0.02654, 0.02654, 0.02654", \
-            "0.02806, 0.02806, 0.02806, 0.02806, 0.02806, 0.02806", \
-            "0.03641, 0.03641, 0.03641, 0.03641, 0.03641, 0.03641", \
-            "0.07942, 0.07942, 0.07942, 0.07942, 0.07942, 0.07942", \
-            "0.137, 0.137, 0.137, 0.137, 0.137, 0.137" \
+            "0.05959, 0.05959, 0.05959, 0.05959, 0.05959, 0.05959", \
+            "0.08605, 0.08605, 0.08605, 0.08605, 0.08605, 0.08605", \
+            "0.1255, 0.1255, 0.1255, 0.1255, 0.1255, 0.1255", \
+            "0.1981, 0.1981, 0.1981, 0.1981, 0.1981, 0.1981", \
+            "0.2487, 0.2487, 0.2487, 0.2487, 0.2487, 0.2487" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03069, 0.03069, 0.03069, 0.03069, 0.03069, 0.03069", \
-            "0.08251, 0.08251, 0.08251, 0.08251, 0.08251, 0.08251", \
-            "0.2443, 0.2443, 0.2443, 0.2443, 0.2443, 0.2443", \
-            "0.9045, 0.9045, 0.9045, 0.9045, 0.9045, 0.9045", \
-            "1.785, 1.785, 1.785, 1.785, 1.785, 1.785" \
+            "0.02572, 0.02572, 0.02572, 0.02572, 0.02572, 0.02572", \
+            "0.02726, 0.02726, 0.02726, 0.02726, 0.02726, 0.02726", \
+            "0.03471, 0.03471, 0.03471, 0.03471, 0.03471, 0.03471", \
+            "0.06175, 0.06175, 0.06175, 0.06175, 0.06175, 0.06175", \
+            "0.08799, 0.08799, 0.08799, 0.08799, 0.08799, 0.08799" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01422, 0.01543, 0.01639, 0.01668, 0.01696, 0.01699", \
-            "0.0137, 0.01455, 0.01563, 0.01599, 0.01617, 0.01622", \
-            "0.01398, 0.01435, 0.01531, 0.01618, 0.01658, 0.01673", \
-            "0.01838, 0.01786, 0.01807, 0.01877, 0.01935, 0.01966", \
-            "0.02572, 0.02407, 0.02359, 0.02394, 0.02447, 0.02484" \
+            "0.009529, 0.01026, 0.01057, 0.01051, 0.01062, 0.01061", \
+            "0.008227, 0.008776, 0.009388, 0.009366, 0.009423, 0.009425", \
+            "0.008679, 0.009033, 0.009598, 0.00992, 0.0101, 0.01017", \
+            "0.01544, 0.01554, 0.01592, 0.01637, 0.01667, 0.01682", \
+            "0.02608, 0.0261, 0.0264, 0.0268, 0.02714, 0.02734" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02053, 0.02174, 0.02268, 0.02296, 0.02239, 0.02224", \
-            "0.02006, 0.02106, 0.02211, 0.02227, 0.02219, 0.02187", \
-            "0.02047, 0.0209, 0.022, 0.02285, 0.02297, 0.02272", \
-            "0.02544, 0.02451, 0.02481, 0.02559, 0.026, 0.02594", \
-            "0.03313, 0.0309, 0.03028, 0.03077, 0.03128, 0.0314" \
+            "0.02495, 0.02575, 0.02604, 0.02594, 0.02514, 0.02489", \
+            "0.02385, 0.02451, 0.02502, 0.02485, 0.02473, 0.02428", \
+            "0.02445, 0.02492, 0.02557, 0.02592, 0.02589, 0.02566", \
+            "0.03125, 0.03143, 0.03195, 0.03244, 0.03265, 0.0325", \
+            "0.04185, 0.04191, 0.04234, 0.04284, 0.04317, 0.04322" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03333, 0.0333, 0.03329, 0.03349, 0.03339, 0.03339", \
-            "0.03311, 0.03311, 0.03318, 0.03332, 0.03333, 0.03334", \
-            "0.0337, 0.03371, 0.03364, 0.0337, 0.0337, 0.0337", \
-            "0.03754, 0.03752, 0.03752, 0.03755, 0.03755, 0.03755", \
-            "0.04336, 0.04334, 0.04331, 0.0433, 0.0433, 0.0433" \
+            "0.02827, 0.02828, 0.02819, 0.02817, 0.02835, 0.02835", \
+            "0.02791, 0.02791, 0.02801, 0.02786, 0.02786, 0.02786", \
+            "0.02926, 0.02925, 0.02936, 0.02904, 0.02904, 0.02903", \
+            "0.03746, 0.03747, 0.03743, 0.03735, 0.03734, 0.03734", \
+            "0.04962, 0.04962, 0.04962, 0.04954, 0.04954, 0.04954" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03279, 0.0328, 0.03274, 0.033, 0.03286, 0.03286", \
-            "0.03254, 0.03253, 0.0324, 0.03249, 0.03249, 0.03249", \
-            "0.03314, 0.03314, 0.03314, 0.03304, 0.03303, 0.03303", \
-            "0.03691, 0.03691, 0.03692, 0.03691, 0.03691, 0.03691", \
-            "0.04263, 0.04264, 0.04265, 0.04268, 0.04268, 0.04268" \
+            "0.03094, 0.03096, 0.03095, 0.03085, 0.03092, 0.03091", \
+            "0.03056, 0.03058, 0.0307, 0.03014, 0.03024, 0.03023", \
+            "0.03211, 0.03211, 0.03213, 0.03245, 0.03245, 0.03245", \
+            "0.04298, 0.04298, 0.04298, 0.043, 0.043, 0.043", \
+            "0.05987, 0.05988, 0.05991, 0.05993, 0.05994, 0.05994" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004578;
-      rise_capacitance : 0.004578;
-      rise_capacitance_range (0.004578, 0.004578);
-      fall_capacitance : 0.004578;
-      fall_capacitance_range (0.004578, 0.004579);
+      capacitance : 0.008975;
+      rise_capacitance : 0.008943;
+      rise_capacitance_range (0.006717, 0.01117);
+      fall_capacitance : 0.009006;
+      fall_capacitance_range (0.006844, 0.01117);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001168");
+          values ("-0.003985");
         }
         fall_power (scalar) {
-          values ("0.01155");
+          values ("0.004417");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01072;
-      rise_capacitance : 0.01072;
-      rise_capacitance_range (0.01063, 0.0108);
-      fall_capacitance : 0.01072;
-      fall_capacitance_range (0.01064, 0.0108);
+      capacitance : 0.01343;
+      rise_capacitance : 0.01342;
+      rise_capacitance_range (0.01282, 0.01403);
+      fall_capacitance : 0.01343;
+      fall_capacitance_range (0.01282, 0.01403);
     }
   }
 }

@@ -81,12 +81,15 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              dict(fingers=9, a_fingers=14, wn=0.83, wp=1.17, n_te=2),
              ("A", "TE_B"), ("Y",), function={"Y": "!A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_einvn_8",)),
+    # tbuf_1: 0.86/1.20 um (was 0.74/1.04) in the same 9 sites, once tbuf_4 carries the current
+    # to keep the x4 within 15 % of 4x (issue 13 rework, bench/tristate_sizing.py)
     CellSpec("flintmux_tbuf_1", tristate,
-             dict(fingers=1, wn=0.74, wp=1.04, n_te=1, n_pre=1, output="A"),
+             dict(fingers=1, wn=0.86, wp=1.20, n_te=1, n_pre=1, output="A"),
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_2",)),
-    CellSpec("flintmux_tbuf_4", tristate,
-             dict(fingers=3, wn=0.86, wp=1.20, n_te=1, n_pre=1, output="A"),
+    # tbuf_4: NAND/NOR pre-drivers of one finger, 2 output fingers, 12 sites (issue 13 rework:
+    # bench/tristate_sizing.py; was the sectioned stack of tristate.py, 13 sites)
+    CellSpec("flintmux_tbuf_4", tbufnn, dict(fingers=2, wn=0.86, wp=1.20, pre_fingers=1),
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_4",)),
     CellSpec("flintmux_tbuf_16", tbufnn, dict(fingers=8, wn=0.86, wp=1.20),

@@ -31,6 +31,21 @@ Metal1 alone joins: PG's drains (a bus over the NMOS strip's rail side), NG's dr
 bus over the PMOS strip's rail side), TE (inverter drain to the right NAND TE pad), Y
 (a bus along the PMOS strip's middle side, as in tristate.py). Widths and positions come
 from the template row and RULES (tristate.sect_plan gives the vertical plan).
+
+pre_fingers=1 (the x4, issue 13): one finger per pre-driver device, so the NAND and the NOR
+each end on a non-rail column (pgN, ngP) and only the enable inverter keeps two fingers
+(rail columns at both ends, joining NAND and NOR on one diffusion); the output sits on its
+own diffusion after an Activ break (b)::
+
+    c0 g A c1 g TE c2 g TB c3 g TB c4 g TB c5 g A c6 | b | c7 g O c8 g O c9 ...
+    N: PG   x1   VSS   TE   VSS   NG   VSS |   | VSS   Y   VSS
+    P: VDD  PG   VDD   TE   VDD   x2   NG  |   | VDD   Y   VDD
+       \\NAND(A,TE)/ \\TE_B->TE/ \\NOR(TE_B,A)/       output, `fingers` gates
+
+Gate contacts: a pad beside each A gate (over c0 and c6), the TE pad over c2 (Metal1 to
+the inverter drain c3, as above), one poly bridge over c4 joining the inverter and the NOR
+TE_B gates (the TE_B pin), the NG pad over c7 and the PG pad after the last output gate.
+Metal2 then carries only A (T1, NAND pad to the NOR pad = the A pin), NG (T2) and PG (T3).
 """
 from __future__ import annotations
 
@@ -77,6 +92,19 @@ def columns(fingers: int) -> list[tuple[str, str]]:
     return seq
 
 
+def columns1(fingers: int) -> list[tuple[str, str]]:
+    """pre_fingers=1: NAND, inverter, NOR on one diffusion; ('b', '') an Activ break; output."""
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"fingers={fingers}: need an even number >= 2 (rail columns at both "
+                         "output ends; the PG pad sits beside the last output gate)")
+    seq = [("c", "pgN"), ("g", "A"), ("c", "pgP"), ("g", "TE"), ("c", "rail_n"), ("g", "TBs"),
+           ("c", "te"), ("g", "TBs"), ("c", "rail_on"), ("g", "TB"), ("c", "ngN"), ("g", "A"),
+           ("c", "ngP"), ("b", ""), ("c", "rail_n")]
+    for k in range(fingers):
+        seq += [("g", "O"), ("c", "Y" if k % 2 == 0 else "rail_o")]
+    return seq
+
+
 def _gap(seq, j: int) -> float:
     """Centre distance between column j-1 and j."""
     a, b = seq[j - 1], seq[j]
@@ -89,18 +117,26 @@ def _gap(seq, j: int) -> float:
     return TIGHT
 
 
-def tbufnn(*, name: str, fingers: int, wn: float, wp: float) -> RowCell:
+def tbufnn(*, name: str, fingers: int, wn: float, wp: float, pre_fingers: int = 2) -> RowCell:
     """Tri-state buffer, Y = A while TE_B = 0, high impedance while TE_B = 1.
 
-    fingers: output NMOS/PMOS fingers (even, >= 4); wn/wp: every NMOS/PMOS width. The
-    NAND/NOR pre-drivers have two fingers per device, the enable inverter two fingers.
+    fingers: output NMOS/PMOS fingers (even; >= 4 with pre_fingers=2, >= 2 with 1);
+    wn/wp: every NMOS/PMOS width; pre_fingers: fingers per NAND/NOR device (2, or 1 for
+    the small drives). The enable inverter has two fingers.
     """
+    if pre_fingers not in (1, 2):
+        raise ValueError(f"pre_fingers={pre_fingers}: choose 1 or 2")
     y = sect_plan(wn, wp)
-    seq = columns(fingers)
-    xs, x = [], 0.0
-    for j in range(len(seq)):
-        if j:
-            x += _gap(seq, j)
+    full = columns(fingers) if pre_fingers == 2 else columns1(fingers)
+    brk = snap(2 * END_EXT + R["Act.b"])           # Activ break: both end extensions + Act.b
+    seq, xs, x, starts = [], [], 0.0, [0]
+    for j, item in enumerate(full):
+        if item[0] == "b":
+            starts.append(len(seq))
+            continue
+        if seq:
+            x += brk if full[j - 1][0] == "b" else _gap(full, j)
+        seq.append(item)
         xs.append(snap(x))
     r = _row()
     x_pg = snap(xs[-2] + PAD_OFF)                   # PG pad abutting the last output gate
@@ -111,9 +147,10 @@ def tbufnn(*, name: str, fingers: int, wn: float, wp: float) -> RowCell:
     c = RowCell(name, sites)
     x0 = snap((c.width - span) / 2 - left)
     cols = [(k, role, snap(x0 + xx)) for (k, role), xx in zip(seq, xs)]
+    islands = [(cols[a][2], cols[b - 1][2]) for a, b in zip(starts, starts[1:] + [len(cols)])]
     c.frame()
-    pads = place(c, cols, y)
-    route(c, cols, y, pads)
+    pads = place(c, cols, y, islands, pre_fingers)
+    route(c, cols, y, pads, pre_fingers)
     return c
 
 
@@ -121,10 +158,11 @@ def _at(cols, j):
     return cols[j][2]
 
 
-def place(c: RowCell, cols, y) -> dict[str, list[tuple[float, float]]]:
+def place(c: RowCell, cols, y, islands, pre_fingers: int = 2) -> dict[str, list[tuple[float, float]]]:
     """Diffusion, gates, poly bars and gate contacts; returns the pads by net."""
-    c.rect("Activ", cols[0][2] - END_EXT, y["n0"], cols[-1][2] + END_EXT, y["n1"])
-    c.rect("Activ", cols[0][2] - END_EXT, y["p0"], cols[-1][2] + END_EXT, y["p1"])
+    for xa, xb in islands:
+        c.rect("Activ", xa - END_EXT, y["n0"], xb + END_EXT, y["n1"])
+        c.rect("Activ", xa - END_EXT, y["p0"], xb + END_EXT, y["p1"])
     c.pmos_implant(y["p0"])
     h, ext = L_G / 2, R["Gat.c"]
     bot, top = y["n0"] - ext, y["p1"] + ext
@@ -153,6 +191,9 @@ def place(c: RowCell, cols, y) -> dict[str, list[tuple[float, float]]]:
         c.rect("GatPoly", xl - h, y["yte"] - POLY_PAD / 2, xr + h, y["yte"] + POLY_PAD / 2)
         pad(net, xm, y["yte"])
 
+    if pre_fingers == 1:
+        _pads1(cols, y, pad, bridge)
+        return pads
     roles = [role for _, role, _ in cols]
     g_te = [j for j, (k, role, _) in enumerate(cols) if k == "g" and role == "TE"]
     pad("TE", snap(_at(cols, g_te[0]) - PAD_OFF), y["yte"])            # left NAND TE gate
@@ -170,7 +211,21 @@ def place(c: RowCell, cols, y) -> dict[str, list[tuple[float, float]]]:
     return pads
 
 
-def route(c: RowCell, cols, y, pads) -> None:
+def _pads1(cols, y, pad, bridge) -> None:
+    """Gate contacts of the one-finger pre-drivers (columns1): one pad per gate, abutting
+    it over a column that carries no Metal1 between the strips."""
+    def gates(role):
+        return [j for j, (k, r_, _) in enumerate(cols) if k == "g" and r_ == role]
+    g_a, g_te, g_tb, g_o = gates("A"), gates("TE"), gates("TB"), gates("O")
+    pad("A", snap(_at(cols, g_a[0]) - PAD_OFF), y["yte"])              # NAND A gate, over pgN
+    pad("A", snap(_at(cols, g_a[-1]) + PAD_OFF), y["yte"])             # NOR A gate, over ngP
+    pad("TE", snap(_at(cols, g_te[0]) + PAD_OFF), y["yte"])            # NAND TE gate
+    bridge("TE_B", g_tb[0] - 1)                                        # inverter gate + NOR TE_B gate
+    pad("NG", snap(_at(cols, g_o[0]) - PAD_OFF), y["yte"])             # NG bar, left end
+    pad("PG", snap(_at(cols, g_o[-1]) + PAD_OFF), y["yt"])             # PG bar, right end
+
+
+def route(c: RowCell, cols, y, pads, pre_fingers: int = 2) -> None:
     r = c.rowt
     m, e, hp = R["M1.a"] / 2, R["M1.c1"], r.pin_width / 2
     vh = R["V1.a"] / 2 + R["V1.c1"]                 # Via1 half height with its Metal1 endcap
@@ -199,7 +254,8 @@ def route(c: RowCell, cols, y, pads) -> None:
     c.rect("Metal1", pgn - m, ext[pgn]["p"][0] - e, pgn + m, r.height)     # its PMOS side: VDD
     for x in xs_of["pgP"]:
         c.rect("Metal1", x - m, pg_bus[0], x + m, ext[x]["p"][1] + e)
-    c.rect("Metal1", xs_of["pgP"][0] - m, pg_bus[0], xs_of["pgP"][-1] + m, pg_bus[1])
+    pgx = sorted(xs_of["pgP"] + xs_of["pgN"])
+    c.rect("Metal1", pgx[0] - m, pg_bus[0], pgx[-1] + m, pg_bus[1])
     # NG drains: NMOS columns up to a bus on the PMOS rail side through the PMOS drain
     ngp = xs_of["ngP"][0]
     pb, pt = ext[ngp]["p"]
@@ -207,13 +263,16 @@ def route(c: RowCell, cols, y, pads) -> None:
     c.rect("Metal1", ngp - m, 0, ngp + m, ext[ngp]["n"][1] + e)            # its NMOS side: VSS
     for x in xs_of["ngN"]:
         c.rect("Metal1", x - m, ext[x]["n"][0] - e, x + m, ng_bus[1])
-    c.rect("Metal1", xs_of["ngN"][0] - m, ng_bus[0], xs_of["ngN"][-1] + m, ng_bus[1])
+    ngx = sorted(xs_of["ngN"] + xs_of["ngP"])
+    c.rect("Metal1", ngx[0] - m, ng_bus[0], ngx[-1] + m, ng_bus[1])
     # inverter drain and Y columns: Metal1 through the middle
     for x in xs_of["te"] + xs_of["Y"]:
         c.rect("Metal1", x - m, ext[x]["n"][0] - e, x + m, ext[x]["p"][1] + e)
     ys = xs_of["Y"]
     yb = ext[ys[0]]["p"]
     y_pin = (ys[0] - m, yb[0] - e, ys[-1] + m, yb[1] + e)                  # Y bus: the Y pin
+    if len(ys) == 1:                                # one Y column: the column, at pin width
+        y_pin = (ys[0] - hp, ext[ys[0]]["n"][0] - e, ys[0] + hp, yb[1] + e)
     c.rect("Metal1", *y_pin)
 
     # Metal2 tracks: T1 just clears the rail-side NMOS contacts' Metal1, then one pitch each
@@ -249,7 +308,10 @@ def route(c: RowCell, cols, y, pads) -> None:
 
     # pads: bars from the landing to the track; the T2 bars reach down to T1's level too
     # (a landing plus one Via1 alone is below the Metal1 minimum area)
-    for net, t in (("TE", t1), ("TE_B", t1), ("A", t2), ("NG", t2), ("PG", t3)):
+    # one-finger pre-drivers: TE and TE_B have one contact each (Metal1 alone), A takes T1
+    tracks = ((("TE", t1), ("TE_B", t1), ("A", t2), ("NG", t2), ("PG", t3)) if pre_fingers == 2
+              else (("A", t1), ("NG", t2), ("PG", t3)))
+    for net, t in tracks:
         for xc, yc in pads[net]:
             via(net, xc, t, min(yc - hp, t1 - vh) if t == t2 else yc - hp, yc + hp)
     # TE: inverter drain to the right NAND TE pad, on Metal1 across the first inverter gate
@@ -261,7 +323,7 @@ def route(c: RowCell, cols, y, pads) -> None:
     via("NG", xs_of["ngN"][-1], t2)
     via("PG", xs_of["pgP"][-1], t3)
     m2 = R["M2.a"] / 2
-    for net, t in (("TE", t1), ("TE_B", t1), ("A", t2), ("NG", t2), ("PG", t3)):
+    for net, t in tracks:
         xv = vias[net]
         c.rect("Metal2", min(xv) - vh, t - m2, max(xv) + vh, t + m2)
     # pins: A on the NOR's A bar, TE_B on the inverter / NOR bar, both up to the PMOS contacts' Metal1

@@ -15,8 +15,8 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 4.04 / 3.85 |
-| TE_B | input | 6.31 / 6.04 |
+| A | input | 4.58 / 4.37 |
+| TE_B | input | 7.17 / 6.85 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -29,7 +29,7 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 ## Physical
 
 - Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (4 gate fingers, total W 2.96 um), 4 sg13_lv_pmos (4 gate fingers, total W 4.16 um).
+- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (4 gate fingers, total W 3.44 um), 4 sg13_lv_pmos (4 gate fingers, total W 4.80 um).
 - Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -41,13 +41,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 132.7 / 113.5 | 106.4 / 68.6 | 200.5 / 172.5 |
-| TE_B -> Y | three_state_enable | 105.2 / 106.6 | 107.1 / 68.8 | 155.5 / 163.3 |
-| TE_B -> Y | three_state_disable | 50.8 / 24.2 | 27.9 / 48.5 | 73.2 / 35.7 |
+| A -> Y | combinational | 122.3 / 105.2 | 94.5 / 59.6 | 184.1 / 158.5 |
+| TE_B -> Y | three_state_enable | 96.6 / 98.8 | 95.3 / 59.7 | 142.0 / 150.3 |
+| TE_B -> Y | three_state_disable | 49.6 / 24.5 | 27.1 / 48.7 | 71.2 / 36.1 |
 
 ## Power
 
-- Leakage (mean over input states): 148.6 pW typ, 755.9 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 172.1 pW typ, 883.9 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | A -> Y | 132.7 / 113.5 | 4.04 |
+| flintmux_tbuf_1 | 16.33 | A -> Y | 122.3 / 105.2 | 4.58 |
 | sg13g2_ebufn_2 | 18.14 | A -> Z | 91.7 / 84.4 | 2.62 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | 141.6 | 2313 | 1.01 |
+| flintmux_tbuf_1 | 16.33 | 132.0 | 2155 | 0.94 |
 | sg13g2_ebufn_2 | 18.14 | 126.3 | 2291 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 135.2 | 3679 | 1.61 |
 | sg13g2_ebufn_8 | 45.36 | 126.6 | 5741 | 2.51 |

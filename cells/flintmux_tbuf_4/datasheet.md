@@ -15,8 +15,8 @@ Tri-state buffer, low-active enable TE_B, drive 4.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 4.58 / 4.37 |
-| TE_B | input | 10.72 / 10.20 |
+| A | input | 8.97 / 8.66 |
+| TE_B | input | 13.43 / 12.80 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -28,9 +28,9 @@ Tri-state buffer, low-active enable TE_B, drive 4.
 
 ## Physical
 
-- Size 6.24 x 3.78 um = 23.59 um2 (13 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (8 gate fingers, total W 6.88 um), 4 sg13_lv_pmos (8 gate fingers, total W 9.60 um).
-- Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 5.76 x 3.78 um = 21.77 um2 (12 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (8 gate fingers, total W 6.88 um), 6 sg13_lv_pmos (8 gate fingers, total W 9.60 um).
+- Drawn by `flintmux.layout.generators.tbufnn.tbufnn` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_tbuf_4](../../build/datasheets/flintmux_tbuf_4.png)
@@ -41,13 +41,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 101.2 / 106.8 | 45.2 / 35.7 | 149.3 / 156.2 |
-| TE_B -> Y | three_state_enable | 60.6 / 91.7 | 46.5 / 33.5 | 86.1 / 135.1 |
-| TE_B -> Y | three_state_disable | 60.6 / 27.2 | 33.7 / 51.6 | 86.2 / 41.1 |
+| A -> Y | combinational | 92.5 / 109.8 | 32.3 / 30.6 | 139.2 / 165.8 |
+| TE_B -> Y | three_state_enable | 118.0 / 114.5 | 33.3 / 32.3 | 180.5 / 173.1 |
+| TE_B -> Y | three_state_disable | 44.0 / 70.2 | 25.3 / 26.3 | 60.1 / 100.1 |
 
 ## Power
 
-- Leakage (mean over input states): 308.1 pW typ, 1318.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 330.2 pW typ, 1935.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 23.59 | A -> Y | 101.2 / 106.8 | 4.58 |
+| flintmux_tbuf_4 | 21.77 | A -> Y | 92.5 / 109.8 | 8.97 |
 | sg13g2_ebufn_4 | 27.22 | A -> Z | 91.8 / 95.2 | 2.96 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 23.59 | 173.1 | 4083 | 1.09 |
+| flintmux_tbuf_4 | 21.77 | 157.8 | 3435 | 0.92 |
 | sg13g2_ebufn_2 | 18.14 | 206.1 | 3739 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 176.5 | 4805 | 1.29 |
 | sg13g2_ebufn_8 | 45.36 | 147.4 | 6684 | 1.79 |
