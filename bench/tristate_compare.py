@@ -299,12 +299,17 @@ WHY = """\
   0.86 / 1.20 um; 22 % less than the old tbuf_16 in this bench). Paid for: enable and
   disable go through two stages (inverter, then NAND / NOR) instead of one, disable 88 ps
   typ instead of 34, enable 154 / 137 ps instead of 47 / 96; leakage fell from 1523 to 838 pW.
-* **x1 (tinv_1).** The kit's smallest tri-state cells are x2, and at 10 fF the best kit
-  figure comes from einvn_2, whose delay there is mostly intrinsic. Our x1 is one
-  0.64 / 0.90 um stack in 6 sites; its delay at 10 fF is mostly the load (R x 10 fF). A
-  stronger x1 (one 0.86 / 1.20 stack, 7 sites) gives the same area x delay
-  (bench/tristate_sizing.py) and would force x4 and x16 up by 1.36x to keep the drive
-  names; a 5-site tinv_1 does not fit the column rules (2.48 um of strip span for 2.40 um).
+* **tinv_1 (meets).** Redrawn in 5 sites (9.07 um2, was 6 sites) with the same devices
+  (one 0.64 / 0.90 um stack and enable inverter, the CDL unchanged): the gate contacts of
+  the enable inverter (TE_B) and of the split enable gate (TE) are pads abutting their
+  gates over the rail column, which carries no Metal1 between the strips, so three of the
+  five column gaps drop from the pin-bar clearance (0.39 um) to the contact-to-gate
+  minimum (0.255 um) or Gat.a + Gat.b, and the TE_B pin becomes a bar along the upper
+  contact track (flintmux/layout/generators/tinv.py). The delay at 10 fF is unchanged
+  (Liberty 122.5 / 176.6 ps), so area x delay falls with the area: 0.95 typ / 0.97 slow of
+  einvn_2 (was 1.14 / 1.16). The x1 stays half the kit's smallest einvn_2: a stronger x1
+  gives the same area x delay (bench/tristate_sizing.py) and would force x4 and x16 up to
+  keep the drive names.
 * **tbuf_1 (meets).** Widened to 0.86 / 1.20 um (was 0.74 / 1.04) in the same 9 sites:
   schematic 0.96 / 1.00 of ebufn_2, Liberty 0.94 typ / 0.97 slow (was 1.01 / 1.04). The
   17 % more current is what held it back before: tbuf_4 now carries 4x that (below).

@@ -15,8 +15,8 @@ Tri-state inverter, low-active enable TE_B, drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 3.00 / 2.92 |
-| TE_B | input | 5.81 / 5.57 |
+| A | input | 3.06 / 2.98 |
+| TE_B | input | 5.24 / 5.01 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -28,7 +28,7 @@ Tri-state inverter, low-active enable TE_B, drive 1.
 
 ## Physical
 
-- Size 2.88 x 3.78 um = 10.89 um2 (6 CoreSites), row cell on CoreSite, taps in the rails.
+- Size 2.40 x 3.78 um = 9.07 um2 (5 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 3 sg13_lv_nmos (3 gate fingers, total W 1.92 um), 3 sg13_lv_pmos (3 gate fingers, total W 2.70 um).
 - Drawn by `flintmux.layout.generators.tinv.tinv` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
@@ -41,13 +41,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 120.5 / 89.5 | 122.9 / 79.2 | 181.0 / 136.5 |
-| TE_B -> Y | three_state_enable | 115.6 / 114.7 | 122.8 / 78.2 | 172.0 / 177.2 |
-| TE_B -> Y | three_state_disable | 51.3 / 24.1 | 27.6 / 48.7 | 73.8 / 34.6 |
+| A -> Y | combinational | 120.6 / 89.5 | 122.9 / 79.2 | 181.2 / 136.5 |
+| TE_B -> Y | three_state_enable | 115.2 / 111.6 | 122.8 / 78.2 | 171.4 / 172.3 |
+| TE_B -> Y | three_state_disable | 48.9 / 23.5 | 26.7 / 48.2 | 69.9 / 33.1 |
 
 ## Power
 
-- Leakage (mean over input states): 83.9 pW typ, 401.3 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 83.9 pW typ, 401.2 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 10.89 | A -> Y | 120.5 / 89.5 | 3.00 |
+| flintmux_tinv_1 | 9.07 | A -> Y | 120.6 / 89.5 | 3.06 |
 | sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 10.89 | 122.5 | 1333 | 1.14 |
+| flintmux_tinv_1 | 9.07 | 122.5 | 1112 | 0.95 |
 | sg13g2_einvn_2 | 16.33 | 71.5 | 1168 | 1.00 |
 | sg13g2_einvn_4 | 23.59 | 54.8 | 1293 | 1.11 |
 | sg13g2_einvn_8 | 39.92 | 46.5 | 1854 | 1.59 |
