@@ -314,18 +314,27 @@ WHY = """\
   schematic 0.96 / 1.00 of ebufn_2, Liberty 0.94 typ / 0.97 slow (was 1.01 / 1.04). The
   17 % more current is what held it back before: tbuf_4 now carries 4x that (below).
   C(A) rose with the pre-inverter (4.6 fF).
-* **tinv_16: the Z check, not a leak.** The harness's Z check holds each vector 2 ns and
-  needs the floating copy (50 kOhm pull, 5 fF) within 20 % of the rail 1.9 ns after the
-  edge: an RC limit of about 24 fF on everything at Y in high impedance. The faster
-  "A-at-Y" arrangement puts the data drains and, through the data device that A keeps
-  on, a stack node on Y: the `Z settling` table above shows the floating output of that
-  variant crossing 20 % / 80 % of VDD only ~3.5 ns after the edge (about 45 fF in all)
-  and sitting within 1 mV of the rail at 40 ns, like every shipped cell: there is no
-  leak path, only capacitance. tinv_16 keeps the enable devices at Y (9 fingers) and
-  pays for it in intrinsic delay (the stack node swings with A); 14 data fingers (14.4x
-  drive, 31 sites). The NAND/NOR arrangement of tbuf_16 does not carry over to an
-  inverter as is (NAND/NOR of A give Y = A; an inverter would need them on A's complement,
-  an extra stage).
+* **tinv_16 (meets, moonshot): gated output gates.** Redrawn (flintmux/layout/generators/
+  tinvtg.py) with an unstacked output pair of 6 fingers whose gates take A through
+  transmission gates that the enable opens (PG = A or VDD, NG = A or VSS): one inversion
+  from A to Y, no stack, 17 sites (30.8 um2, was 31 sites). Liberty 0.67 typ / 0.64 slow of
+  the best kit einvn at 160 fF (was 1.17 / 1.18), 16.3x tinv_1's drive; C(A) 1.47 fF per
+  unit of drive (was 3.18; einvn 1.97), since A now drives 6 output fingers through the
+  gates instead of 14 stacked data fingers. Y in high impedance sees only the 6 output
+  drains, so the Z check passes with the enable-at-Y arrangement's margin (`Z settling`).
+  The old arrangement's story (kept for the record): the harness's Z check holds each
+  vector 2 ns and needs the floating copy (50 kOhm pull, 5 fF) within 20 % of the rail
+  1.9 ns after the edge, an RC limit of about 24 fF at Y in high impedance; the faster
+  "A-at-Y" stack put the data drains and a stack node on Y (about 45 fF, crossing only
+  ~3.5 ns after the edge, no leak path), so the stacked x16 kept the enable devices at Y
+  and paid in intrinsic delay. Paid for now: A drives the output gates through the
+  transmission gates, so behind a weak driver the pin waveform has a slow tail that an
+  ideal-ramp Liberty does not see: reports/liberty_in_context.md reads tinv_16's Liberty
+  14-19 % optimistic behind sg13g2_inv_1 and 8-14 % behind inv_4 (the stacked x16: 3-8 %),
+  all of it in the waveform-shape part, while the simulated in-context delay itself is no
+  worse than the stacked x16's (behind inv_4 198.5 / 172.7 ps against 216.1 / 168.7) and
+  the driver sees 23 fF instead of 51. An active pre-driver in the characterization deck
+  (issue 15's lead) is what would fold this into the table.
 * **tbuf_4 (meets).** Redrawn with tbuf_16's NAND/NOR pre-drivers at one finger per device
   and 2 unstacked output fingers (tbufnn.py pre_fingers=1): NAND, enable inverter (two
   fingers: its rail columns join NAND and NOR on one diffusion) and NOR, then the output on

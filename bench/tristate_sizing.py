@@ -51,7 +51,7 @@ class Cand:
     label: str
     family: str                   # tinv | tbuf
     drive: int                    # 1, 4, 16
-    gen: str                      # "tristate" | "tinv" | "tbufnn" | "nandnor" (not drawn: area estimated)
+    gen: str                      # "tristate" | "tinv" | "tbufnn" | "tinvtg" | "nandnor" (not drawn: area estimated)
     params: dict = field(default_factory=dict)
 
     def area(self) -> float:
@@ -59,9 +59,10 @@ class Cand:
             return nandnor_area_estimate(**self.params)
         from flintmux.layout.generators.tbufnn import tbufnn
         from flintmux.layout.generators.tinv import tinv
+        from flintmux.layout.generators.tinvtg import tinvtg
         from flintmux.layout.generators.tristate import tristate
         from flintmux.layout.template import row
-        make = {"tristate": tristate, "tinv": tinv, "tbufnn": tbufnn}[self.gen]
+        make = {"tristate": tristate, "tinv": tinv, "tbufnn": tbufnn, "tinvtg": tinvtg}[self.gen]
         c = make(name="sizing", **self.params)
         r = row()
         return c.sites * r.site_width * r.height
@@ -74,6 +75,8 @@ class Cand:
         if self.gen == "tbufnn":                  # drawn: 2- or 1-finger pre-drivers, 2-finger enable inverter
             return nandnor_subckt(name, f=p["fingers"], m=p.get("pre_fingers", 2), te=2,
                                   wn=p["wn"], wp=p["wp"])
+        if self.gen == "tinvtg":                  # drawn: gated output gates (tinvtg.py)
+            return tinvtg_subckt(name, f=p["fingers"], wn=p["wn"], wp=p["wp"])
         if self.gen == "tinv":                    # pilot: one stack, data devices at Y
             wn, wp = p.get("wn", 0.64), p.get("wp", 0.90)
             f = a = te = 1
@@ -127,6 +130,26 @@ def nandnor_subckt(name: str, *, f: int, m: int, te: int = 1, wn: float = 0.86, 
         ".ends", ""])
 
 
+def tinvtg_subckt(name: str, *, f: int, wn: float = 0.86, wp: float = 1.20) -> str:
+    """Tri-state inverter with gated output gates (flintmux/layout/generators/tinvtg.py):
+    A reaches PG / NG (output PMOS / NMOS gates, f fingers each, unstacked) through
+    transmission gates opened by TE / TE_B (the turn-on edge of each through two fingers);
+    disabled, PG is pulled to VDD and NG to VSS. One inversion from A to Y, and Y in high
+    impedance sees only the f output drains."""
+    def d(nm, dn, g, s_, b, model, w, ng):
+        return f"X{nm} {dn} {g} {s_} {b} {model} w={w * ng:.3f}u l=0.13u ng={ng} m=1"
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    return "\n".join([
+        f".subckt {name} A TE_B Y VDD VSS",
+        d("MT0", "TE", "TE_B", "VSS", "VSS", n, wn, 2), d("MT1", "TE", "TE_B", "VDD", "VDD", p, wp, 2),
+        d("MG0", "PG", "TE", "A", "VSS", n, wn, 2), d("MG1", "PG", "TE_B", "A", "VDD", p, wp, 1),
+        d("MG2", "PG", "TE", "VDD", "VDD", p, wp, 1),
+        d("MG3", "NG", "TE", "A", "VSS", n, wn, 1), d("MG4", "NG", "TE_B", "A", "VDD", p, wp, 2),
+        d("MG5", "NG", "TE_B", "VSS", "VSS", n, wn, 1),
+        d("MO0", "Y", "NG", "VSS", "VSS", n, wn, f), d("MO1", "Y", "PG", "VDD", "VDD", p, wp, f),
+        ".ends", ""])
+
+
 def nandnor_area_estimate(*, f: int, m: int, te: int = 1, wn: float = 0.86, wp: float = 1.20) -> float:
     """Sites of a NAND/NOR tri-state buffer drawn in tristate.py's column style (an
     ESTIMATE, no generator yet): four islands (enable inverter, NAND2, NOR2, output),
@@ -175,6 +198,10 @@ def candidates() -> list[Cand]:
                       dict(fingers=f, a_fingers=a, n_te=2, output="E", wn=0.83, wp=1.17)))
     c.append(Cand("tinv16 A@Y f13 a12 (fails Z check)", "tinv", 16, "tristate",
                   dict(fingers=13, a_fingers=12, n_te=2, output="A", wn=0.83, wp=1.17)))
+    # x16 inverter with gated output gates (tinvtg.py): unstacked output, f output fingers;
+    # f6 is the one inside the 15 % band around 16x tinv_1's current
+    for f in (4, 6, 8):
+        c.append(Cand(f"tinv16 TG-gated f{f} (tinvtg)", "tinv", 16, "tinvtg", dict(fingers=f, **W)))
     # buffers: pre-inverter fingers as a taper from A to the output stage
     for wn, wp in ((0.74, 1.04), (0.86, 1.20)):
         c.append(Cand(f"tbuf1 f1 pre1 {wn}/{wp}", "tbuf", 1, "tristate",

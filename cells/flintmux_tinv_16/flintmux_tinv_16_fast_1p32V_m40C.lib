@@ -50,23 +50,23 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_16) {
-    area : 56.2464;
+    area : 30.8448;
     cell_footprint : "tinv";
-    cell_leakage_power : 1214;
+    cell_leakage_power : 476.5;
     leakage_power () {
-      value : 1890;
+      value : 1139;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1096;
+      value : 232;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 1763;
+      value : 346;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 108;
+      value : 189.5;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03106, 0.05283, 0.1288, 0.3279, 0.7761, 1.522", \
-            "0.04514, 0.07066, 0.1478, 0.3477, 0.7957, 1.542", \
-            "0.06413, 0.1007, 0.1973, 0.4018, 0.8497, 1.596", \
-            "0.1011, 0.1626, 0.3133, 0.5878, 1.071, 1.815", \
-            "0.1261, 0.208, 0.407, 0.7528, 1.323, 2.112" \
+            "0.03394, 0.05323, 0.1194, 0.2938, 0.6847, 1.337", \
+            "0.06043, 0.08362, 0.1495, 0.323, 0.7147, 1.367", \
+            "0.09658, 0.1409, 0.2409, 0.418, 0.8093, 1.462", \
+            "0.1502, 0.2358, 0.4352, 0.7534, 1.192, 1.844", \
+            "0.1823, 0.2982, 0.5738, 1.024, 1.653, 2.356" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02242, 0.05059, 0.157, 0.4418, 1.083, 2.151", \
-            "0.03119, 0.05649, 0.1574, 0.4422, 1.083, 2.151", \
-            "0.05613, 0.08564, 0.1819, 0.4463, 1.083, 2.151", \
-            "0.122, 0.17, 0.2946, 0.5598, 1.13, 2.156", \
-            "0.1887, 0.2544, 0.4138, 0.7136, 1.29, 2.244" \
+            "0.01479, 0.03874, 0.1338, 0.3893, 0.9642, 1.922", \
+            "0.02445, 0.04391, 0.1341, 0.3893, 0.9642, 1.922", \
+            "0.0599, 0.08962, 0.1673, 0.3919, 0.9642, 1.922", \
+            "0.1579, 0.2147, 0.3557, 0.5808, 1.025, 1.923", \
+            "0.257, 0.3374, 0.5327, 0.8505, 1.293, 2.046" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03346, 0.05001, 0.1051, 0.2481, 0.5699, 1.106", \
-            "0.04483, 0.06501, 0.1227, 0.2663, 0.5881, 1.124", \
-            "0.0635, 0.09611, 0.1752, 0.329, 0.6513, 1.187", \
-            "0.1013, 0.1592, 0.2965, 0.5274, 0.9034, 1.444", \
-            "0.1292, 0.207, 0.3928, 0.7006, 1.169, 1.779" \
+            "0.03059, 0.04676, 0.0978, 0.2306, 0.529, 1.027", \
+            "0.05871, 0.07949, 0.1312, 0.2634, 0.562, 1.06", \
+            "0.09755, 0.1388, 0.2248, 0.3646, 0.6629, 1.161", \
+            "0.157, 0.2403, 0.422, 0.6983, 1.068, 1.564", \
+            "0.1954, 0.3091, 0.568, 0.9696, 1.515, 2.104" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01911, 0.03899, 0.1125, 0.3089, 0.7508, 1.487", \
-            "0.02415, 0.044, 0.1137, 0.3096, 0.7508, 1.487", \
-            "0.04785, 0.07136, 0.1398, 0.3169, 0.7508, 1.487", \
-            "0.1199, 0.1621, 0.2567, 0.4391, 0.8166, 1.502", \
-            "0.193, 0.2535, 0.3848, 0.6004, 0.9917, 1.618" \
+            "0.01324, 0.03052, 0.09843, 0.2828, 0.6981, 1.39", \
+            "0.02491, 0.03767, 0.09913, 0.2833, 0.6981, 1.39", \
+            "0.06331, 0.08386, 0.1381, 0.2898, 0.6982, 1.39", \
+            "0.1652, 0.2131, 0.3183, 0.4875, 0.7823, 1.399", \
+            "0.2672, 0.3393, 0.4963, 0.737, 1.07, 1.561" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01842, 0.03786, 0.1127, 0.3113, 0.7578, 1.501", \
-            "0.03069, 0.06395, 0.1407, 0.3389, 0.7852, 1.529", \
-            "0.02139, 0.09032, 0.2187, 0.4235, 0.8697, 1.613", \
-            "-0.137, 0.02931, 0.3206, 0.7037, 1.207, 1.95", \
-            "-0.4359, -0.1644, 0.289, 0.8712, 1.598, 2.399" \
+            "0.05131, 0.06994, 0.1353, 0.309, 0.6998, 1.351", \
+            "0.07693, 0.09575, 0.1618, 0.3371, 0.7276, 1.379", \
+            "0.1104, 0.1296, 0.1954, 0.3696, 0.7603, 1.412", \
+            "0.1655, 0.1867, 0.2524, 0.4263, 0.8168, 1.468", \
+            "0.2001, 0.2241, 0.2901, 0.4639, 0.8544, 1.506" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01386, 0.04509, 0.1559, 0.4419, 1.083, 2.151", \
-            "0.03057, 0.05827, 0.1563, 0.4423, 1.083, 2.151", \
-            "0.0669, 0.1135, 0.2022, 0.4464, 1.083, 2.151", \
-            "0.184, 0.2632, 0.4226, 0.6613, 1.149, 2.151", \
-            "0.3126, 0.4294, 0.6529, 0.9759, 1.44, 2.279" \
+            "0.01455, 0.03864, 0.1338, 0.3893, 0.9642, 1.922", \
+            "0.0148, 0.03878, 0.1341, 0.3897, 0.9642, 1.922", \
+            "0.01608, 0.03929, 0.1338, 0.3894, 0.9643, 1.922", \
+            "0.02101, 0.04182, 0.1345, 0.3896, 0.964, 1.922", \
+            "0.02629, 0.04546, 0.1352, 0.3899, 0.9643, 1.922" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04189, 0.05941, 0.1145, 0.2574, 0.5785, 1.114", \
-            "0.069, 0.08742, 0.1425, 0.2857, 0.6067, 1.142", \
-            "0.1067, 0.1301, 0.187, 0.3301, 0.6509, 1.186", \
-            "0.1638, 0.2016, 0.27, 0.4144, 0.735, 1.269", \
-            "0.1956, 0.2472, 0.3322, 0.4835, 0.808, 1.343" \
+            "0.03618, 0.052, 0.1027, 0.2353, 0.534, 1.031", \
+            "0.05991, 0.07712, 0.1281, 0.2613, 0.5592, 1.057", \
+            "0.08596, 0.1079, 0.1609, 0.2943, 0.5924, 1.09", \
+            "0.09698, 0.1332, 0.1978, 0.3328, 0.6311, 1.128", \
+            "0.0649, 0.1148, 0.1965, 0.3384, 0.6414, 1.139" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04255, 0.04156, 0.1126, 0.3089, 0.7509, 1.487", \
-            "0.02966, 0.0426, 0.1131, 0.3091, 0.7509, 1.487", \
-            "0.03789, 0.04932, 0.1144, 0.3088, 0.7508, 1.487", \
-            "0.06718, 0.07721, 0.1294, 0.313, 0.7512, 1.486", \
-            "0.09657, 0.1069, 0.1548, 0.3279, 0.7584, 1.488" \
+            "0.01263, 0.0304, 0.0984, 0.2828, 0.6981, 1.39", \
+            "0.01592, 0.0324, 0.09873, 0.2833, 0.6981, 1.39", \
+            "0.02619, 0.04061, 0.1023, 0.2844, 0.6983, 1.39", \
+            "0.05298, 0.06788, 0.1186, 0.2911, 0.7015, 1.392", \
+            "0.07895, 0.09625, 0.1438, 0.3059, 0.7109, 1.396" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02737, 0.02737, 0.02737, 0.02737, 0.02737, 0.02737", \
-            "0.0499, 0.0499, 0.0499, 0.0499, 0.0499, 0.0499", \
-            "0.08303, 0.08303, 0.08303, 0.08303, 0.08303, 0.08303", \
-            "0.14, 0.14, 0.14, 0.14, 0.14, 0.14", \
-            "0.1789, 0.1789, 0.1789, 0.1789, 0.1789, 0.1789" \
+            "0.03113, 0.03113, 0.03113, 0.03113, 0.03113, 0.03113", \
+            "0.05928, 0.05928, 0.05928, 0.05928, 0.05928, 0.05928", \
+            "0.1055, 0.1055, 0.1055, 0.1055, 0.1055, 0.1055", \
+            "0.2139, 0.2139, 0.2139, 0.2139, 0.2139, 0.2139", \
+            "0.3212, 0.3212, 0.3212, 0.3212, 0.3212, 0.3212" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01591, 0.01591, 0.01591, 0.01591, 0.01591, 0.01591", \
-            "0.03666, 0.03666, 0.03666, 0.03666, 0.03666, 0.03666", \
-            "0.08672, 0.08672, 0.08672, 0.08672, 0.08672, 0.08672", \
-            "0.2346, 0.2346, 0.2346, 0.2346, 0.2346, 0.2346", \
-            "0.4008, 0.4008, 0.4008, 0.4008, 0.4008, 0.4008" \
+            "0.01588, 0.01588, 0.01588, 0.01588, 0.01588, 0.01588", \
+            "0.03941, 0.03941, 0.03941, 0.03941, 0.03941, 0.03941", \
+            "0.09192, 0.09192, 0.09192, 0.09192, 0.09192, 0.09192", \
+            "0.2447, 0.2447, 0.2447, 0.2447, 0.2447, 0.2447", \
+            "0.416, 0.416, 0.416, 0.416, 0.416, 0.416" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.005767, 0.005767, 0.005767, 0.005767, 0.005767, 0.005767", \
-            "0.006955, 0.006955, 0.006955, 0.006955, 0.006955, 0.006955", \
-            "0.01496, 0.01496, 0.01496, 0.01496, 0.01496, 0.01496", \
-            "0.05863, 0.05863, 0.05863, 0.05863, 0.05863, 0.05863", \
-            "0.1198, 0.1198, 0.1198, 0.1198, 0.1198, 0.1198" \
+            "0.05865, 0.05865, 0.05865, 0.05865, 0.05865, 0.05865", \
+            "0.08137, 0.08137, 0.08137, 0.08137, 0.08137, 0.08137", \
+            "0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165", \
+            "0.1832, 0.1832, 0.1832, 0.1832, 0.1832, 0.1832", \
+            "0.2323, 0.2323, 0.2323, 0.2323, 0.2323, 0.2323" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01617, 0.01617, 0.01617, 0.01617, 0.01617, 0.01617", \
-            "0.07482, 0.07482, 0.07482, 0.07482, 0.07482, 0.07482", \
-            "0.2547, 0.2547, 0.2547, 0.2547, 0.2547, 0.2547", \
-            "0.9876, 0.9876, 0.9876, 0.9876, 0.9876, 0.9876", \
-            "1.967, 1.967, 1.967, 1.967, 1.967, 1.967" \
+            "0.02687, 0.02687, 0.02687, 0.02687, 0.02687, 0.02687", \
+            "0.02815, 0.02815, 0.02815, 0.02815, 0.02815, 0.02815", \
+            "0.03584, 0.03584, 0.03584, 0.03584, 0.03584, 0.03584", \
+            "0.06054, 0.06054, 0.06054, 0.06054, 0.06054, 0.06054", \
+            "0.0837, 0.0837, 0.0837, 0.0837, 0.0837, 0.0837" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1059, 0.1088, 0.1104, 0.1114, 0.1106, 0.1099", \
-            "0.1046, 0.1056, 0.1076, 0.1112, 0.1126, 0.1121", \
-            "0.1272, 0.1219, 0.1159, 0.1128, 0.1122, 0.1126", \
-            "0.2609, 0.2464, 0.2135, 0.1763, 0.1493, 0.1349", \
-            "0.4479, 0.429, 0.3806, 0.3095, 0.2413, 0.1973" \
+            "0.0497, 0.05133, 0.05334, 0.05386, 0.05443, 0.05396", \
+            "0.05325, 0.05141, 0.05209, 0.05314, 0.05364, 0.05391", \
+            "0.07352, 0.06395, 0.05703, 0.05477, 0.05448, 0.05452", \
+            "0.1544, 0.1355, 0.1067, 0.08384, 0.06962, 0.06292", \
+            "0.2613, 0.2383, 0.1928, 0.1463, 0.1099, 0.0886" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.001475, 0.0003815, 0.00144, 0.00183, 0.002715, 0.00287", \
-            "-0.003955, -0.002929, -0.0006493, 0.0003374, 0.0009781, 0.001277", \
-            "0.014, 0.009631, 0.004969, 0.003437, 0.002713, 0.002452", \
-            "0.1453, 0.1289, 0.09373, 0.05776, 0.0338, 0.0213", \
-            "0.3318, 0.31, 0.2556, 0.1808, 0.115, 0.07541" \
+            "-0.0246, -0.02351, -0.02174, -0.02097, -0.0206, -0.02052", \
+            "-0.0196, -0.02306, -0.02257, -0.02129, -0.02082, -0.02068", \
+            "0.002911, -0.00894, -0.01752, -0.01994, -0.02048, -0.02063", \
+            "0.08261, 0.06293, 0.02966, 0.005951, -0.007074, -0.01302", \
+            "0.1877, 0.1635, 0.1127, 0.0622, 0.02762, 0.008822" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07004, 0.07067, 0.07094, 0.07119, 0.07148, 0.07157", \
-            "0.07027, 0.07078, 0.071, 0.07179, 0.07213, 0.07315", \
-            "0.07714, 0.0763, 0.07616, 0.07571, 0.07588, 0.07609", \
-            "0.1065, 0.1032, 0.101, 0.1006, 0.1006, 0.1008", \
-            "0.1426, 0.1402, 0.1367, 0.1351, 0.1344, 0.1343" \
+            "0.06428, 0.06423, 0.06421, 0.06421, 0.06431, 0.06432", \
+            "0.06558, 0.06558, 0.06534, 0.06463, 0.06471, 0.06472", \
+            "0.07285, 0.07283, 0.07271, 0.07211, 0.07212, 0.07214", \
+            "0.1058, 0.1057, 0.1059, 0.1057, 0.1056, 0.1056", \
+            "0.1508, 0.1508, 0.1508, 0.1502, 0.1502, 0.1502" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05875, 0.05937, 0.05899, 0.05915, 0.05955, 0.05967", \
-            "0.05883, 0.05924, 0.05983, 0.05914, 0.05941, 0.05954", \
-            "0.06327, 0.06376, 0.06418, 0.0645, 0.06475, 0.06488", \
-            "0.08632, 0.08697, 0.08763, 0.08804, 0.08829, 0.08841", \
-            "0.1197, 0.1204, 0.1212, 0.1218, 0.1221, 0.1223" \
+            "0.02282, 0.02287, 0.02283, 0.02268, 0.02289, 0.02294", \
+            "0.02312, 0.02321, 0.02318, 0.02319, 0.02353, 0.02354", \
+            "0.02824, 0.02828, 0.02832, 0.02886, 0.02884, 0.02884", \
+            "0.05477, 0.05414, 0.05383, 0.05382, 0.05367, 0.05365", \
+            "0.09224, 0.09096, 0.08997, 0.08961, 0.08947, 0.08942" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.05409;
-      rise_capacitance : 0.05474;
-      rise_capacitance_range (0.048, 0.06149);
-      fall_capacitance : 0.05343;
-      fall_capacitance_range (0.04658, 0.06028);
+      capacitance : 0.02438;
+      rise_capacitance : 0.02439;
+      rise_capacitance_range (0.005384, 0.04339);
+      fall_capacitance : 0.02438;
+      fall_capacitance_range (0.005384, 0.04338);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.04159");
+          values ("-0.002007");
         }
         fall_power (scalar) {
-          values ("0.04222");
+          values ("0.002007");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02405;
-      rise_capacitance : 0.02405;
-      rise_capacitance_range (0.02072, 0.02737);
-      fall_capacitance : 0.02405;
-      fall_capacitance_range (0.02073, 0.02737);
+      capacitance : 0.01814;
+      rise_capacitance : 0.01814;
+      rise_capacitance_range (0.01584, 0.02044);
+      fall_capacitance : 0.01814;
+      fall_capacitance_range (0.01584, 0.02045);
     }
   }
 }

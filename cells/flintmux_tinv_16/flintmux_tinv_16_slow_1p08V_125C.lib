@@ -50,23 +50,23 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_16) {
-    area : 56.2464;
+    area : 30.8448;
     cell_footprint : "tinv";
-    cell_leakage_power : 3549;
+    cell_leakage_power : 2841;
     leakage_power () {
-      value : 2302;
+      value : 2599;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 1518;
+      value : 3246;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 8212;
+      value : 3346;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 2165;
+      value : 2172;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06782, 0.1214, 0.3098, 0.8081, 1.928, 3.793", \
-            "0.09575, 0.1493, 0.3395, 0.8384, 1.958, 3.824", \
-            "0.1453, 0.2144, 0.4107, 0.9108, 2.031, 3.897", \
-            "0.2295, 0.3553, 0.6494, 1.193, 2.314, 4.18", \
-            "0.2895, 0.4616, 0.86, 1.532, 2.691, 4.558" \
+            "0.07399, 0.1208, 0.2835, 0.7139, 1.683, 3.296", \
+            "0.1057, 0.1518, 0.3137, 0.7442, 1.713, 3.326", \
+            "0.1908, 0.2557, 0.4203, 0.8511, 1.82, 3.433", \
+            "0.3552, 0.4972, 0.8085, 1.28, 2.247, 3.861", \
+            "0.4706, 0.6763, 1.145, 1.828, 2.819, 4.431" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05065, 0.1191, 0.378, 1.07, 2.627, 5.221", \
-            "0.05231, 0.1191, 0.3784, 1.07, 2.627, 5.221", \
-            "0.07969, 0.1421, 0.3812, 1.07, 2.627, 5.221", \
-            "0.1781, 0.2625, 0.5, 1.105, 2.627, 5.221", \
-            "0.2727, 0.3893, 0.6734, 1.265, 2.669, 5.221" \
+            "0.03366, 0.09222, 0.3223, 0.9385, 2.325, 4.636", \
+            "0.03448, 0.09236, 0.3226, 0.9387, 2.325, 4.636", \
+            "0.06731, 0.1146, 0.3232, 0.9387, 2.325, 4.636", \
+            "0.1971, 0.2822, 0.4896, 0.9724, 2.325, 4.636", \
+            "0.3461, 0.4609, 0.76, 1.202, 2.36, 4.636" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07149, 0.1101, 0.2421, 0.5888, 1.368, 2.666", \
-            "0.09365, 0.1336, 0.2677, 0.6146, 1.394, 2.692", \
-            "0.1407, 0.1957, 0.3409, 0.6902, 1.47, 2.769", \
-            "0.2354, 0.3477, 0.5932, 1.007, 1.792, 3.091", \
-            "0.306, 0.465, 0.8179, 1.364, 2.22, 3.522" \
+            "0.06539, 0.1045, 0.2308, 0.562, 1.308, 2.55", \
+            "0.1004, 0.1395, 0.2656, 0.597, 1.342, 2.584", \
+            "0.1867, 0.2448, 0.3767, 0.7082, 1.454, 2.696", \
+            "0.3539, 0.4836, 0.7552, 1.149, 1.892, 3.133", \
+            "0.4714, 0.6648, 1.079, 1.678, 2.479, 3.718" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04274, 0.08931, 0.262, 0.7235, 1.761, 3.489", \
-            "0.0437, 0.08944, 0.2622, 0.7236, 1.761, 3.489", \
-            "0.06299, 0.1109, 0.2687, 0.7236, 1.761, 3.489", \
-            "0.1562, 0.2263, 0.394, 0.7788, 1.763, 3.489", \
-            "0.2527, 0.3548, 0.5677, 0.9617, 1.84, 3.493" \
+            "0.03029, 0.07243, 0.2367, 0.6807, 1.68, 3.346", \
+            "0.0321, 0.073, 0.237, 0.6807, 1.68, 3.346", \
+            "0.0694, 0.1015, 0.2403, 0.6809, 1.68, 3.346", \
+            "0.21, 0.2699, 0.424, 0.738, 1.68, 3.346", \
+            "0.3662, 0.4547, 0.6795, 1.005, 1.756, 3.346" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03507, 0.08041, 0.2562, 0.7208, 1.765, 3.505", \
-            "0.06445, 0.1122, 0.2876, 0.7525, 1.797, 3.537", \
-            "0.1019, 0.1941, 0.3841, 0.8487, 1.893, 3.633", \
-            "0.09327, 0.3134, 0.7042, 1.233, 2.276, 4.016", \
-            "-0.02937, 0.3204, 0.9337, 1.706, 2.788, 4.527" \
+            "0.1143, 0.1572, 0.3113, 0.7231, 1.648, 3.189", \
+            "0.1489, 0.192, 0.3467, 0.7581, 1.683, 3.225", \
+            "0.2255, 0.2689, 0.4248, 0.8357, 1.76, 3.302", \
+            "0.3616, 0.4064, 0.5612, 0.9717, 1.896, 3.438", \
+            "0.457, 0.5044, 0.659, 1.069, 1.994, 3.535" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0311, 0.1079, 0.3753, 1.07, 2.627, 5.221", \
-            "0.04355, 0.1102, 0.3751, 1.07, 2.627, 5.221", \
-            "0.09269, 0.1654, 0.3851, 1.07, 2.627, 5.221", \
-            "0.2404, 0.3829, 0.6184, 1.143, 2.627, 5.221", \
-            "0.415, 0.6139, 0.9373, 1.439, 2.707, 5.221" \
+            "0.03337, 0.09216, 0.3224, 0.9387, 2.325, 4.637", \
+            "0.03347, 0.09229, 0.3226, 0.9387, 2.325, 4.637", \
+            "0.03446, 0.09255, 0.3229, 0.9388, 2.325, 4.637", \
+            "0.04001, 0.09476, 0.3229, 0.9385, 2.325, 4.637", \
+            "0.04764, 0.09854, 0.3236, 0.9385, 2.325, 4.637" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.09411, 0.1337, 0.264, 0.6049, 1.37, 2.645", \
-            "0.1279, 0.1683, 0.2984, 0.6392, 1.405, 2.679", \
-            "0.213, 0.2567, 0.3872, 0.7277, 1.493, 2.768", \
-            "0.3678, 0.4312, 0.5688, 0.9081, 1.671, 2.945", \
-            "0.4714, 0.5553, 0.7085, 1.046, 1.809, 3.081" \
+            "0.07852, 0.1163, 0.2403, 0.5671, 1.304, 2.531", \
+            "0.113, 0.1509, 0.2747, 0.6018, 1.338, 2.565", \
+            "0.1869, 0.2291, 0.3544, 0.6815, 1.418, 2.644", \
+            "0.304, 0.365, 0.4976, 0.824, 1.559, 2.785", \
+            "0.3596, 0.4407, 0.589, 0.9146, 1.649, 2.874" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1051, 0.09411, 0.2623, 0.7235, 1.761, 3.489", \
-            "0.07439, 0.09412, 0.2625, 0.7237, 1.761, 3.489", \
-            "0.0672, 0.09906, 0.2631, 0.7236, 1.761, 3.489", \
-            "0.1109, 0.1337, 0.2736, 0.7245, 1.76, 3.489", \
-            "0.1573, 0.1782, 0.2969, 0.7293, 1.762, 3.489" \
+            "0.02987, 0.0724, 0.2367, 0.6807, 1.68, 3.346", \
+            "0.03009, 0.07263, 0.2369, 0.6807, 1.68, 3.346", \
+            "0.04176, 0.07974, 0.2384, 0.6809, 1.68, 3.346", \
+            "0.08283, 0.1143, 0.2524, 0.686, 1.682, 3.346", \
+            "0.1237, 0.1554, 0.2751, 0.6931, 1.686, 3.348" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05156, 0.05156, 0.05156, 0.05156, 0.05156, 0.05156", \
-            "0.08701, 0.08701, 0.08701, 0.08701, 0.08701, 0.08701", \
-            "0.1456, 0.1456, 0.1456, 0.1456, 0.1456, 0.1456", \
-            "0.2624, 0.2624, 0.2624, 0.2624, 0.2624, 0.2624", \
-            "0.342, 0.342, 0.342, 0.342, 0.342, 0.342" \
+            "0.05884, 0.05884, 0.05884, 0.05884, 0.05884, 0.05884", \
+            "0.09258, 0.09258, 0.09258, 0.09258, 0.09258, 0.09258", \
+            "0.1702, 0.1702, 0.1702, 0.1702, 0.1702, 0.1702", \
+            "0.331, 0.331, 0.331, 0.331, 0.331, 0.331", \
+            "0.4667, 0.4667, 0.4667, 0.4667, 0.4667, 0.4667" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.029, 0.029, 0.029, 0.029, 0.029, 0.029", \
-            "0.05126, 0.05126, 0.05126, 0.05126, 0.05126, 0.05126", \
-            "0.1103, 0.1103, 0.1103, 0.1103, 0.1103, 0.1103", \
-            "0.2962, 0.2962, 0.2962, 0.2962, 0.2962, 0.2962", \
-            "0.4894, 0.4894, 0.4894, 0.4894, 0.4894, 0.4894" \
+            "0.03255, 0.03255, 0.03255, 0.03255, 0.03255, 0.03255", \
+            "0.047, 0.047, 0.047, 0.047, 0.047, 0.047", \
+            "0.1171, 0.1171, 0.1171, 0.1171, 0.1171, 0.1171", \
+            "0.313, 0.313, 0.313, 0.313, 0.313, 0.313", \
+            "0.5143, 0.5143, 0.5143, 0.5143, 0.5143, 0.5143" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01551, 0.01551, 0.01551, 0.01551, 0.01551, 0.01551", \
-            "0.008709, 0.008709, 0.008709, 0.008709, 0.008709, 0.008709", \
-            "-0.001894, -0.001894, -0.001894, -0.001894, -0.001894, -0.001894", \
-            "-0.03484, -0.03484, -0.03484, -0.03484, -0.03484, -0.03484", \
-            "-0.07473, -0.07473, -0.07473, -0.07473, -0.07473, -0.07473" \
+            "0.1193, 0.1193, 0.1193, 0.1193, 0.1193, 0.1193", \
+            "0.1516, 0.1516, 0.1516, 0.1516, 0.1516, 0.1516", \
+            "0.2204, 0.2204, 0.2204, 0.2204, 0.2204, 0.2204", \
+            "0.3574, 0.3574, 0.3574, 0.3574, 0.3574, 0.3574", \
+            "0.4596, 0.4596, 0.4596, 0.4596, 0.4596, 0.4596" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02327, 0.02327, 0.02327, 0.02327, 0.02327, 0.02327", \
-            "0.07574, 0.07574, 0.07574, 0.07574, 0.07574, 0.07574", \
-            "0.2409, 0.2409, 0.2409, 0.2409, 0.2409, 0.2409", \
-            "0.9131, 0.9131, 0.9131, 0.9131, 0.9131, 0.9131", \
-            "1.813, 1.813, 1.813, 1.813, 1.813, 1.813" \
+            "0.0559, 0.0559, 0.0559, 0.0559, 0.0559, 0.0559", \
+            "0.05627, 0.05627, 0.05627, 0.05627, 0.05627, 0.05627", \
+            "0.06241, 0.06241, 0.06241, 0.06241, 0.06241, 0.06241", \
+            "0.0962, 0.0962, 0.0962, 0.0962, 0.0962, 0.0962", \
+            "0.1335, 0.1335, 0.1335, 0.1335, 0.1335, 0.1335" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06467, 0.06708, 0.06787, 0.06747, 0.07019, 0.06999", \
-            "0.06321, 0.06491, 0.06651, 0.06871, 0.06936, 0.07001", \
-            "0.0628, 0.06395, 0.06605, 0.06753, 0.06881, 0.06969", \
-            "0.07295, 0.07081, 0.06887, 0.06857, 0.06923, 0.0699", \
-            "0.09587, 0.09037, 0.08153, 0.07531, 0.07242, 0.07156" \
+            "0.03124, 0.03262, 0.0336, 0.03343, 0.03331, 0.03371", \
+            "0.03078, 0.0316, 0.03274, 0.03334, 0.03357, 0.03367", \
+            "0.03217, 0.03159, 0.03221, 0.03319, 0.03372, 0.03399", \
+            "0.04324, 0.03786, 0.03445, 0.0334, 0.03351, 0.03377", \
+            "0.0591, 0.04966, 0.0413, 0.03665, 0.03477, 0.03429" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.00221, 0.003319, 0.003579, 0.004369, 0.004253, 0.004447", \
-            "-0.0003145, 0.001013, 0.002075, 0.002892, 0.003276, 0.003518", \
-            "-0.001088, -0.0003144, 0.001194, 0.002387, 0.003016, 0.003357", \
-            "0.008287, 0.006394, 0.004276, 0.00346, 0.003409, 0.003522", \
-            "0.03068, 0.02552, 0.01707, 0.01062, 0.007173, 0.005686" \
+            "-0.01488, -0.01371, -0.01288, -0.01253, -0.01239, -0.01237", \
+            "-0.01574, -0.01493, -0.01342, -0.0127, -0.01249, -0.01241", \
+            "-0.01298, -0.01456, -0.0141, -0.01328, -0.01286, -0.0127", \
+            "0.00113, -0.005943, -0.01092, -0.01249, -0.01269, -0.01265", \
+            "0.01828, 0.007986, -0.00272, -0.008533, -0.01095, -0.01176" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04386, 0.04482, 0.04517, 0.04571, 0.04615, 0.04648", \
-            "0.04303, 0.04388, 0.04437, 0.04494, 0.04536, 0.0457", \
-            "0.04357, 0.04409, 0.04463, 0.04493, 0.04528, 0.04558", \
-            "0.04751, 0.04719, 0.04716, 0.04757, 0.04796, 0.04827", \
-            "0.05328, 0.05225, 0.05176, 0.05174, 0.05202, 0.0523" \
+            "0.04025, 0.0402, 0.04018, 0.04055, 0.04054, 0.04055", \
+            "0.03986, 0.0398, 0.03963, 0.03942, 0.03888, 0.03888", \
+            "0.04042, 0.0404, 0.04097, 0.041, 0.04101, 0.04101", \
+            "0.04437, 0.04436, 0.04444, 0.04443, 0.04444, 0.04443", \
+            "0.05041, 0.0504, 0.05037, 0.05038, 0.05037, 0.05038" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03793, 0.039, 0.03833, 0.03873, 0.03883, 0.03901", \
-            "0.03764, 0.03781, 0.03788, 0.03795, 0.03817, 0.03836", \
-            "0.03762, 0.03792, 0.03838, 0.03873, 0.03898, 0.03917", \
-            "0.03976, 0.04014, 0.04059, 0.04092, 0.04115, 0.04133", \
-            "0.04381, 0.04416, 0.04458, 0.04495, 0.04522, 0.0454" \
+            "0.01517, 0.01516, 0.01515, 0.0147, 0.01482, 0.01483", \
+            "0.01452, 0.01454, 0.01455, 0.01444, 0.01444, 0.01445", \
+            "0.01453, 0.01459, 0.01469, 0.0146, 0.0146, 0.0146", \
+            "0.01711, 0.01716, 0.01718, 0.01718, 0.01718, 0.01719", \
+            "0.02174, 0.02171, 0.0217, 0.0217, 0.0217, 0.0217" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.04805;
-      rise_capacitance : 0.04876;
-      rise_capacitance_range (0.04252, 0.05499);
-      fall_capacitance : 0.04733;
-      fall_capacitance_range (0.04102, 0.05365);
+      capacitance : 0.02292;
+      rise_capacitance : 0.02292;
+      rise_capacitance_range (0.005654, 0.04019);
+      fall_capacitance : 0.02292;
+      fall_capacitance_range (0.005654, 0.04019);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.02429");
+          values ("-0.00159");
         }
         fall_power (scalar) {
-          values ("0.02487");
+          values ("0.00159");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02214;
-      rise_capacitance : 0.02214;
-      rise_capacitance_range (0.01973, 0.02454);
-      fall_capacitance : 0.02214;
-      fall_capacitance_range (0.01973, 0.02455);
+      capacitance : 0.01667;
+      rise_capacitance : 0.01667;
+      rise_capacitance_range (0.01466, 0.01867);
+      fall_capacitance : 0.01667;
+      fall_capacitance_range (0.01467, 0.01867);
     }
   }
 }

@@ -50,23 +50,23 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
   }
   cell (flintmux_tinv_16) {
-    area : 56.2464;
+    area : 30.8448;
     cell_footprint : "tinv";
-    cell_leakage_power : 649.8;
+    cell_leakage_power : 397.7;
     leakage_power () {
-      value : 877;
+      value : 519.6;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 488.7;
+      value : 369;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 989.7;
+      value : 435.9;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 243.9;
+      value : 266.4;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04587, 0.08018, 0.2003, 0.517, 1.229, 2.414", \
-            "0.06786, 0.1035, 0.2246, 0.5422, 1.254, 2.44", \
-            "0.09898, 0.1505, 0.2875, 0.6056, 1.318, 2.504", \
-            "0.1552, 0.2449, 0.4608, 0.8516, 1.573, 2.759", \
-            "0.1968, 0.3174, 0.6047, 1.097, 1.911, 3.1" \
+            "0.04854, 0.07845, 0.1824, 0.4571, 1.074, 2.103", \
+            "0.08035, 0.1103, 0.2139, 0.4877, 1.105, 2.134", \
+            "0.1399, 0.1947, 0.3151, 0.5893, 1.207, 2.236", \
+            "0.2408, 0.3526, 0.6098, 0.9948, 1.614, 2.643", \
+            "0.3061, 0.4634, 0.8329, 1.406, 2.159, 3.187" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03376, 0.07783, 0.2447, 0.6911, 1.696, 3.369", \
-            "0.0397, 0.07974, 0.2448, 0.6912, 1.696, 3.369", \
-            "0.06632, 0.1092, 0.2571, 0.6913, 1.696, 3.369", \
-            "0.1444, 0.2091, 0.3821, 0.7691, 1.707, 3.369", \
-            "0.2178, 0.3063, 0.5223, 0.9461, 1.815, 3.392" \
+            "0.02181, 0.05958, 0.2083, 0.6069, 1.504, 2.998", \
+            "0.02628, 0.06035, 0.2084, 0.6071, 1.504, 2.998", \
+            "0.06213, 0.1008, 0.2199, 0.6071, 1.504, 2.998", \
+            "0.1778, 0.2463, 0.4226, 0.7139, 1.509, 2.998", \
+            "0.2977, 0.3943, 0.6436, 1.017, 1.665, 3.011" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0475, 0.07144, 0.1516, 0.3607, 0.8305, 1.613", \
-            "0.06457, 0.09096, 0.1725, 0.3829, 0.8528, 1.635", \
-            "0.09661, 0.1382, 0.2402, 0.454, 0.9247, 1.708", \
-            "0.1546, 0.2368, 0.4223, 0.7232, 1.222, 2.006", \
-            "0.2001, 0.3127, 0.5716, 0.9811, 1.591, 2.404" \
+            "0.0434, 0.06758, 0.1437, 0.3423, 0.789, 1.533", \
+            "0.07729, 0.1026, 0.1788, 0.3768, 0.8235, 1.568", \
+            "0.1388, 0.187, 0.2858, 0.4842, 0.9308, 1.675", \
+            "0.2442, 0.3493, 0.5715, 0.8958, 1.358, 2.102", \
+            "0.3122, 0.4644, 0.7948, 1.287, 1.921, 2.672" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02722, 0.05557, 0.1603, 0.4406, 1.071, 2.121", \
-            "0.03056, 0.05761, 0.1607, 0.441, 1.071, 2.121", \
-            "0.05119, 0.08357, 0.1777, 0.4419, 1.071, 2.121", \
-            "0.1321, 0.1851, 0.3048, 0.5457, 1.1, 2.121", \
-            "0.2085, 0.2869, 0.451, 0.7258, 1.247, 2.18" \
+            "0.01927, 0.04468, 0.1436, 0.4119, 1.016, 2.023", \
+            "0.02571, 0.04683, 0.1439, 0.4121, 1.016, 2.023", \
+            "0.06556, 0.0897, 0.1626, 0.4123, 1.016, 2.023", \
+            "0.1902, 0.2387, 0.361, 0.5518, 1.04, 2.023", \
+            "0.3156, 0.3931, 0.5728, 0.8449, 1.242, 2.073" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02553, 0.05652, 0.1752, 0.4896, 1.196, 2.374", \
-            "0.04794, 0.08692, 0.2053, 0.5195, 1.226, 2.404", \
-            "0.06413, 0.1457, 0.2966, 0.611, 1.318, 2.495", \
-            "-0.004422, 0.1834, 0.5248, 0.9719, 1.682, 2.859", \
-            "-0.1924, 0.11, 0.6378, 1.312, 2.168, 3.345" \
+            "0.07537, 0.104, 0.2065, 0.4788, 1.095, 2.119", \
+            "0.1075, 0.1363, 0.2397, 0.5127, 1.127, 2.151", \
+            "0.1598, 0.1888, 0.2921, 0.5663, 1.181, 2.205", \
+            "0.2487, 0.2792, 0.382, 0.6554, 1.27, 2.294", \
+            "0.3092, 0.3424, 0.4452, 0.7181, 1.332, 2.356" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02046, 0.07028, 0.2434, 0.6912, 1.696, 3.369", \
-            "0.03611, 0.07643, 0.2435, 0.6913, 1.696, 3.369", \
-            "0.0764, 0.1342, 0.2663, 0.6912, 1.696, 3.369", \
-            "0.1993, 0.3101, 0.499, 0.8179, 1.703, 3.369", \
-            "0.3451, 0.4901, 0.7589, 1.148, 1.87, 3.383" \
+            "0.02145, 0.05943, 0.2083, 0.607, 1.504, 2.998", \
+            "0.02159, 0.05958, 0.2086, 0.6069, 1.504, 2.998", \
+            "0.02275, 0.05983, 0.2083, 0.607, 1.504, 2.998", \
+            "0.02785, 0.06201, 0.2089, 0.6067, 1.504, 2.998", \
+            "0.03407, 0.06543, 0.2095, 0.6069, 1.504, 2.998" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06186, 0.08714, 0.1674, 0.3757, 0.8439, 1.624", \
-            "0.09412, 0.1199, 0.1999, 0.4083, 0.8768, 1.657", \
-            "0.1543, 0.185, 0.2664, 0.4748, 0.943, 1.723", \
-            "0.2519, 0.2995, 0.3906, 0.5983, 1.065, 1.845", \
-            "0.3148, 0.3786, 0.4869, 0.6968, 1.163, 1.943" \
+            "0.05248, 0.07604, 0.1516, 0.3495, 0.7956, 1.539", \
+            "0.08371, 0.1077, 0.1833, 0.3816, 0.8274, 1.57", \
+            "0.1321, 0.1613, 0.2388, 0.4372, 0.8827, 1.626", \
+            "0.1919, 0.2373, 0.3245, 0.5223, 0.9675, 1.709", \
+            "0.2029, 0.2642, 0.3683, 0.5695, 1.014, 1.756" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06548, 0.05909, 0.1606, 0.4407, 1.071, 2.121", \
-            "0.04197, 0.05934, 0.1609, 0.441, 1.071, 2.121", \
-            "0.0486, 0.06582, 0.1623, 0.441, 1.071, 2.121", \
-            "0.08423, 0.09787, 0.1753, 0.4429, 1.071, 2.121", \
-            "0.1199, 0.1335, 0.2006, 0.4514, 1.073, 2.121" \
+            "0.0188, 0.04463, 0.1436, 0.4119, 1.016, 2.023", \
+            "0.02048, 0.0452, 0.1437, 0.412, 1.016, 2.023", \
+            "0.03227, 0.054, 0.1471, 0.4127, 1.016, 2.023", \
+            "0.06485, 0.08494, 0.1619, 0.4181, 1.019, 2.024", \
+            "0.09614, 0.1183, 0.1865, 0.4278, 1.023, 2.026" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03548, 0.03548, 0.03548, 0.03548, 0.03548, 0.03548", \
-            "0.06276, 0.06276, 0.06276, 0.06276, 0.06276, 0.06276", \
-            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
-            "0.1893, 0.1893, 0.1893, 0.1893, 0.1893, 0.1893", \
-            "0.2426, 0.2426, 0.2426, 0.2426, 0.2426, 0.2426" \
+            "0.04027, 0.04027, 0.04027, 0.04027, 0.04027, 0.04027", \
+            "0.0728, 0.0728, 0.0728, 0.0728, 0.0728, 0.0728", \
+            "0.1316, 0.1316, 0.1316, 0.1316, 0.1316, 0.1316", \
+            "0.2556, 0.2556, 0.2556, 0.2556, 0.2556, 0.2556", \
+            "0.3671, 0.3671, 0.3671, 0.3671, 0.3671, 0.3671" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01837, 0.01837, 0.01837, 0.01837, 0.01837, 0.01837", \
-            "0.03933, 0.03933, 0.03933, 0.03933, 0.03933, 0.03933", \
-            "0.09513, 0.09513, 0.09513, 0.09513, 0.09513, 0.09513", \
-            "0.2537, 0.2537, 0.2537, 0.2537, 0.2537, 0.2537", \
-            "0.4242, 0.4242, 0.4242, 0.4242, 0.4242, 0.4242" \
+            "0.02083, 0.02083, 0.02083, 0.02083, 0.02083, 0.02083", \
+            "0.04191, 0.04191, 0.04191, 0.04191, 0.04191, 0.04191", \
+            "0.1014, 0.1014, 0.1014, 0.1014, 0.1014, 0.1014", \
+            "0.2653, 0.2653, 0.2653, 0.2653, 0.2653, 0.2653", \
+            "0.4403, 0.4403, 0.4403, 0.4403, 0.4403, 0.4403" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.008943, 0.008943, 0.008943, 0.008943, 0.008943, 0.008943", \
-            "0.00608, 0.00608, 0.00608, 0.00608, 0.00608, 0.00608", \
-            "0.003017, 0.003017, 0.003017, 0.003017, 0.003017, 0.003017", \
-            "-0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129", \
-            "-0.001367, -0.001367, -0.001367, -0.001367, -0.001367, -0.001367" \
+            "0.0816, 0.0816, 0.0816, 0.0816, 0.0816, 0.0816", \
+            "0.1105, 0.1105, 0.1105, 0.1105, 0.1105, 0.1105", \
+            "0.1598, 0.1598, 0.1598, 0.1598, 0.1598, 0.1598", \
+            "0.2545, 0.2545, 0.2545, 0.2545, 0.2545, 0.2545", \
+            "0.3242, 0.3242, 0.3242, 0.3242, 0.3242, 0.3242" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01823, 0.01823, 0.01823, 0.01823, 0.01823, 0.01823", \
-            "0.07381, 0.07381, 0.07381, 0.07381, 0.07381, 0.07381", \
-            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
-            "0.939, 0.939, 0.939, 0.939, 0.939, 0.939", \
-            "1.869, 1.869, 1.869, 1.869, 1.869, 1.869" \
+            "0.0382, 0.0382, 0.0382, 0.0382, 0.0382, 0.0382", \
+            "0.03908, 0.03908, 0.03908, 0.03908, 0.03908, 0.03908", \
+            "0.04581, 0.04581, 0.04581, 0.04581, 0.04581, 0.04581", \
+            "0.07414, 0.07414, 0.07414, 0.07414, 0.07414, 0.07414", \
+            "0.1027, 0.1027, 0.1027, 0.1027, 0.1027, 0.1027" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08339, 0.08573, 0.08622, 0.08793, 0.08572, 0.08803", \
-            "0.08118, 0.08277, 0.0858, 0.08891, 0.09018, 0.09142", \
-            "0.08361, 0.08357, 0.08453, 0.0869, 0.08839, 0.0892", \
-            "0.1213, 0.1145, 0.1036, 0.09585, 0.09223, 0.09105", \
-            "0.1817, 0.1712, 0.1488, 0.1254, 0.1094, 0.1013" \
+            "0.03953, 0.04118, 0.0426, 0.04291, 0.04283, 0.04284", \
+            "0.03952, 0.0399, 0.04155, 0.04204, 0.0426, 0.04273", \
+            "0.04515, 0.04214, 0.04126, 0.04204, 0.04279, 0.04314", \
+            "0.07386, 0.06248, 0.05211, 0.04642, 0.04425, 0.0437", \
+            "0.1113, 0.09556, 0.07499, 0.06024, 0.05147, 0.04759" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0008352, 0.002115, 0.002445, 0.00334, 0.003569, 0.003718", \
-            "-0.002395, -0.0009428, 0.0007557, 0.002103, 0.002596, 0.002842", \
-            "-0.0009214, -0.0009095, 0.00002973, 0.001128, 0.001841, 0.002196", \
-            "0.03388, 0.02722, 0.01699, 0.009933, 0.006339, 0.004779", \
-            "0.09383, 0.08276, 0.05985, 0.03725, 0.02233, 0.01462" \
+            "-0.01951, -0.0181, -0.01686, -0.01637, -0.01594, -0.01589", \
+            "-0.01937, -0.01947, -0.01777, -0.0166, -0.01625, -0.01611", \
+            "-0.01108, -0.01619, -0.01767, -0.01715, -0.01669, -0.01648", \
+            "0.02003, 0.007186, -0.005985, -0.01231, -0.01471, -0.01549", \
+            "0.05763, 0.04161, 0.01755, 0.001299, -0.007563, -0.01147" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.056, 0.05676, 0.05731, 0.05739, 0.05766, 0.05805", \
-            "0.05515, 0.05593, 0.05712, 0.05678, 0.05716, 0.05744", \
-            "0.05709, 0.05725, 0.05777, 0.05857, 0.05903, 0.05934", \
-            "0.06714, 0.06578, 0.06513, 0.06523, 0.06544, 0.06566", \
-            "0.08082, 0.07849, 0.077, 0.07652, 0.0765, 0.07668" \
+            "0.05132, 0.05127, 0.05118, 0.05092, 0.05141, 0.05143", \
+            "0.05125, 0.05119, 0.05054, 0.05084, 0.05082, 0.05084", \
+            "0.05326, 0.05324, 0.05276, 0.05182, 0.0518, 0.05179", \
+            "0.06392, 0.0639, 0.06405, 0.06341, 0.0634, 0.06339", \
+            "0.07922, 0.0792, 0.07934, 0.07907, 0.07905, 0.07905" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04754, 0.04818, 0.04777, 0.04804, 0.0482, 0.04834", \
-            "0.04697, 0.04725, 0.04747, 0.04725, 0.04744, 0.04758", \
-            "0.04785, 0.04825, 0.04862, 0.04883, 0.04901, 0.04915", \
-            "0.05462, 0.05508, 0.05557, 0.05591, 0.05612, 0.05626", \
-            "0.06537, 0.06588, 0.06642, 0.06684, 0.06713, 0.06729" \
+            "0.01871, 0.01873, 0.01872, 0.01843, 0.01874, 0.01874", \
+            "0.01813, 0.0182, 0.01837, 0.01809, 0.01809, 0.0181", \
+            "0.01916, 0.01925, 0.01931, 0.01933, 0.01933, 0.01933", \
+            "0.02712, 0.02709, 0.02708, 0.02705, 0.02705, 0.02705", \
+            "0.03955, 0.0392, 0.03904, 0.03899, 0.03898, 0.03897" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.05084;
-      rise_capacitance : 0.05155;
-      rise_capacitance_range (0.045, 0.0581);
-      fall_capacitance : 0.05013;
-      fall_capacitance_range (0.04351, 0.05674);
+      capacitance : 0.02358;
+      rise_capacitance : 0.02358;
+      rise_capacitance_range (0.005498, 0.04167);
+      fall_capacitance : 0.02358;
+      fall_capacitance_range (0.005498, 0.04166);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.03196");
+          values ("-0.001789");
         }
         fall_power (scalar) {
-          values ("0.03246");
+          values ("0.001788");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02306;
-      rise_capacitance : 0.02306;
-      rise_capacitance_range (0.0202, 0.02592);
-      fall_capacitance : 0.02306;
-      fall_capacitance_range (0.0202, 0.02592);
+      capacitance : 0.01738;
+      rise_capacitance : 0.01738;
+      rise_capacitance_range (0.01523, 0.01953);
+      fall_capacitance : 0.01738;
+      fall_capacitance_range (0.01523, 0.01953);
     }
   }
 }

@@ -13,6 +13,7 @@ from typing import Callable
 from flintmux.errors import FlowError
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tbufnn import tbufnn
+from flintmux.layout.generators.tinvtg import tinvtg
 from flintmux.layout.generators.tristate import tristate
 from flintmux.layout.generators.mux import SERMUX_X2, sermux
 from flintmux.layout.generators.mux2ti import mux2ti
@@ -77,8 +78,9 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              dict(fingers=3, wn=0.86, wp=1.20, n_te=1, output="A"),
              ("A", "TE_B"), ("Y",), function={"Y": "!A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_einvn_4",)),
-    CellSpec("flintmux_tinv_16", tristate,
-             dict(fingers=9, a_fingers=14, wn=0.83, wp=1.17, n_te=2),
+    # tinv_16: A gated onto an unstacked output pair through transmission gates, 6 output
+    # fingers, 17 sites (issue 13 rework, bench/tristate_sizing.py; was the sectioned stack, 31 sites)
+    CellSpec("flintmux_tinv_16", tinvtg, dict(fingers=6, wn=0.86, wp=1.20),
              ("A", "TE_B"), ("Y",), function={"Y": "!A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_einvn_8",)),
     # tbuf_1: 0.86/1.20 um (was 0.74/1.04) in the same 9 sites, once tbuf_4 carries the current

@@ -13,30 +13,30 @@ against that ramp run (the bilinear interpolation between table points).
 
 | corner | cell | driver | arc | pin slew ps | load fF | simulated ps | ramp ps | Liberty ps | error % | shape % | table % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | flintmux_tinv_1 | inv_1 | cell_rise | 18.7 | 20 | 183.8 | 182.7 | 182.6 | -0.6 | -0.6 | -0.0 |
-| typ | flintmux_tinv_1 | inv_1 | cell_fall | 23.5 | 20 | 131.3 | 128.0 | 127.9 | -2.6 | -2.5 | -0.1 |
-| typ | flintmux_tinv_1 | inv_4 | cell_rise | 13.3 | 20 | 181.4 | 181.0 | 180.8 | -0.3 | -0.2 | -0.1 |
-| typ | flintmux_tinv_1 | inv_4 | cell_fall | 16.4 | 20 | 126.4 | 125.3 | 125.1 | -1.0 | -0.9 | -0.1 |
+| typ | flintmux_tinv_1 | inv_1 | cell_rise | 18.8 | 20 | 183.9 | 182.8 | 182.7 | -0.7 | -0.6 | -0.1 |
+| typ | flintmux_tinv_1 | inv_1 | cell_fall | 23.7 | 20 | 131.4 | 128.1 | 127.9 | -2.6 | -2.5 | -0.1 |
+| typ | flintmux_tinv_1 | inv_4 | cell_rise | 13.4 | 20 | 181.5 | 181.1 | 180.8 | -0.3 | -0.2 | -0.1 |
+| typ | flintmux_tinv_1 | inv_4 | cell_fall | 16.5 | 20 | 126.5 | 125.3 | 125.2 | -1.0 | -0.9 | -0.1 |
 | typ | flintmux_tinv_4 | inv_1 | cell_rise | 33.4 | 80 | 185.4 | 179.8 | 179.9 | -3.0 | -3.0 | +0.1 |
 | typ | flintmux_tinv_4 | inv_1 | cell_fall | 46.2 | 80 | 138.1 | 126.4 | 126.4 | -8.5 | -8.5 | -0.0 |
 | typ | flintmux_tinv_4 | inv_4 | cell_rise | 17.1 | 80 | 175.2 | 174.5 | 174.4 | -0.5 | -0.4 | -0.1 |
 | typ | flintmux_tinv_4 | inv_4 | cell_fall | 21.2 | 80 | 119.0 | 116.8 | 116.7 | -2.0 | -1.9 | -0.0 |
-| typ | flintmux_tinv_16 | inv_1 | cell_rise | 175.2 | 320 | 265.9 | 247.8 | 245.8 | -7.6 | -6.8 | -0.8 |
-| typ | flintmux_tinv_16 | inv_1 | cell_fall | 240.5 | 320 | 231.7 | 214.8 | 214.4 | -7.5 | -7.3 | -0.2 |
-| typ | flintmux_tinv_16 | inv_4 | cell_rise | 46.0 | 320 | 216.1 | 211.5 | 208.8 | -3.3 | -2.1 | -1.2 |
-| typ | flintmux_tinv_16 | inv_4 | cell_fall | 61.4 | 320 | 168.7 | 163.2 | 163.1 | -3.3 | -3.3 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.2 | 20 | 145.3 | 143.4 | 143.3 | -1.4 | -1.3 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_1 | cell_rise | 24.5 | 20 | 190.5 | 186.7 | 186.4 | -2.1 | -2.0 | -0.2 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.4 | 20 | 141.7 | 141.2 | 141.1 | -0.5 | -0.4 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 16.6 | 20 | 185.0 | 183.4 | 183.4 | -0.8 | -0.8 | -0.0 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 19.8 | 80 | 184.6 | 182.2 | 182.1 | -1.3 | -1.3 | -0.1 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 25.2 | 80 | 226.5 | 221.3 | 221.1 | -2.4 | -2.3 | -0.1 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 13.7 | 80 | 180.4 | 179.8 | 179.5 | -0.5 | -0.3 | -0.2 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 16.9 | 80 | 219.5 | 217.7 | 217.6 | -0.9 | -0.8 | -0.1 |
-| typ | flintmux_tbuf_16 | inv_1 | cell_fall | 67.9 | 320 | 238.5 | 224.3 | 221.3 | -7.2 | -6.0 | -1.3 |
-| typ | flintmux_tbuf_16 | inv_1 | cell_rise | 112.5 | 320 | 282.3 | 270.5 | 269.0 | -4.7 | -4.2 | -0.6 |
-| typ | flintmux_tbuf_16 | inv_4 | cell_fall | 22.0 | 320 | 208.2 | 205.0 | 201.7 | -3.2 | -1.6 | -1.6 |
-| typ | flintmux_tbuf_16 | inv_4 | cell_rise | 28.6 | 320 | 239.3 | 233.7 | 233.6 | -2.4 | -2.3 | -0.0 |
+| typ | flintmux_tinv_16 | inv_1 | cell_rise | 118.5 | 320 | 260.0 | 223.5 | 223.4 | -14.1 | -14.1 | -0.0 |
+| typ | flintmux_tinv_16 | inv_1 | cell_fall | 153.1 | 320 | 252.0 | 204.9 | 204.7 | -18.7 | -18.7 | -0.1 |
+| typ | flintmux_tinv_16 | inv_4 | cell_rise | 20.4 | 320 | 198.5 | 183.0 | 183.1 | -7.8 | -7.8 | +0.1 |
+| typ | flintmux_tinv_16 | inv_4 | cell_fall | 31.3 | 320 | 172.7 | 149.2 | 149.4 | -13.5 | -13.6 | +0.1 |
+| typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.9 | 20 | 131.5 | 129.3 | 129.2 | -1.7 | -1.7 | -0.0 |
+| typ | flintmux_tbuf_1 | inv_1 | cell_rise | 25.9 | 20 | 173.1 | 169.1 | 168.8 | -2.5 | -2.3 | -0.2 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.7 | 20 | 127.4 | 126.8 | 126.8 | -0.5 | -0.5 | -0.0 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 17.0 | 20 | 167.0 | 165.4 | 165.5 | -0.9 | -0.9 | +0.0 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 29.9 | 80 | 187.8 | 180.5 | 181.2 | -3.5 | -3.9 | +0.4 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 44.9 | 80 | 197.9 | 185.4 | 185.9 | -6.1 | -6.3 | +0.2 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 16.3 | 80 | 178.0 | 176.9 | 176.6 | -0.8 | -0.6 | -0.2 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 20.6 | 80 | 180.0 | 176.9 | 176.9 | -1.7 | -1.7 | -0.0 |
+| typ | flintmux_tbuf_16 | inv_1 | cell_fall | 51.7 | 320 | 222.5 | 209.3 | 210.3 | -5.5 | -5.9 | +0.5 |
+| typ | flintmux_tbuf_16 | inv_1 | cell_rise | 85.3 | 320 | 241.0 | 222.1 | 222.3 | -7.7 | -7.8 | +0.1 |
+| typ | flintmux_tbuf_16 | inv_4 | cell_fall | 19.7 | 320 | 201.6 | 199.4 | 199.5 | -1.1 | -1.1 | +0.0 |
+| typ | flintmux_tbuf_16 | inv_4 | cell_rise | 25.1 | 320 | 205.8 | 199.9 | 200.0 | -2.8 | -2.8 | +0.0 |
 | typ | flintmux_mux2ti_1 | inv_1 | cell_fall | 19.1 | 20 | 174.2 | 173.3 | 172.0 | -1.3 | -0.5 | -0.8 |
 | typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.4 | 20 | 160.1 | 159.5 | 159.3 | -0.5 | -0.4 | -0.1 |
 | typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.4 | 20 | 171.2 | 170.9 | 170.1 | -0.7 | -0.2 | -0.5 |
@@ -48,7 +48,7 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.1 | 80 | 287.0 | 286.1 | 284.7 | -0.8 | -0.3 | -0.5 |
 | typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.5 | 80 | 239.3 | 238.5 | 238.1 | -0.5 | -0.3 | -0.2 |
 | typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.4 | 80 | 284.0 | 283.7 | 282.7 | -0.5 | -0.1 | -0.3 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.2 | 235.3 | 235.2 | +0.0 | +0.1 | -0.0 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.1 | 235.3 | 235.2 | +0.1 | +0.1 | -0.0 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_rise | 22.1 | 20 | 85.5 | 83.7 | 72.1 | -15.6 | -2.0 | -13.9 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_fall | 29.4 | 20 | 70.9 | 65.8 | 52.4 | -26.1 | -7.3 | -20.3 |
 | typ | sg13g2_einvn_2 | inv_4 | cell_rise | 14.5 | 20 | 81.7 | 81.5 | 69.8 | -14.5 | -0.3 | -14.3 |
@@ -70,10 +70,10 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | sg13g2_mux2_1 | inv_4 | cell_fall | 13.0 | 20 | 161.8 | 161.5 | 158.0 | -2.3 | -0.2 | -2.2 |
 | typ | sg13g2_mux2_1 | inv_4 | cell_rise | 16.1 | 20 | 135.7 | 134.4 | 135.6 | -0.1 | -1.0 | +0.9 |
 
-- ours: error -10.4 % .. +0.2 %
+- ours: error -18.7 % .. +0.2 %
 - kit: error -26.1 % .. +2.8 %
-- x16 cells: worst |error| 7.6 % (goal <= 5 %)
-- x16 cells, split: waveform shape -7.3 .. -1.6 %, table interpolation -1.6 .. -0.0 %
+- x16 cells: worst |error| 18.7 % (goal <= 5 %)
+- x16 cells, split: waveform shape -18.7 .. -1.1 %, table interpolation -0.1 .. +0.5 %
 
 Reading: an ideal ramp with the same 20-80 % slew is faster than the inverter's real
 waveform (slower tails, and the x16 input's own Miller charge bends it); the Liberty then
@@ -85,4 +85,4 @@ waveform replayed as an ideal source 202.5 ps): the rest is the cell's own feedb
 pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to
 the index slews). The kit's own x8/x16 cells show the same pattern on this bench.
 
-Bench wall time: 171 s.
+Bench wall time: 126 s.

@@ -15,8 +15,8 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 50.84 / 48.05 |
-| TE_B | input | 23.06 / 22.14 |
+| A | input | 23.58 / 22.92 |
+| TE_B | input | 17.38 / 16.67 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -28,9 +28,9 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 
 ## Physical
 
-- Size 14.88 x 3.78 um = 56.25 um2 (31 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 3 sg13_lv_nmos (25 gate fingers, total W 20.75 um), 3 sg13_lv_pmos (25 gate fingers, total W 29.25 um).
-- Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 8.16 x 3.78 um = 30.84 um2 (17 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 5 sg13_lv_nmos (12 gate fingers, total W 10.32 um), 5 sg13_lv_pmos (12 gate fingers, total W 14.40 um).
+- Drawn by `flintmux.layout.generators.tinvtg.tinvtg` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_tinv_16](../../build/datasheets/flintmux_tinv_16.png)
@@ -41,13 +41,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 51.5 / 52.0 | 32.2 / 26.0 | 74.0 / 76.7 |
-| TE_B -> Y | three_state_enable | 31.3 / 72.5 | 22.4 / 55.7 | 42.6 / 104.0 |
-| TE_B -> Y | three_state_disable | 46.5 / 7.8 | 26.8 / 40.6 | 65.8 / 12.8 |
+| A -> Y | combinational | 58.5 / 54.7 | 20.2 / 19.6 | 82.4 / 75.8 |
+| TE_B -> Y | three_state_enable | 85.6 / 62.8 | 17.9 / 17.1 | 124.2 / 88.9 |
+| TE_B -> Y | three_state_disable | 53.4 / 93.2 | 29.3 / 38.6 | 72.4 / 132.3 |
 
 ## Power
 
-- Leakage (mean over input states): 649.8 pW typ, 3549.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 397.7 pW typ, 2841.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 56.25 | A -> Y | 51.5 / 52.0 | 50.84 |
+| flintmux_tinv_16 | 30.84 | A -> Y | 58.5 / 54.7 | 23.58 |
 | sg13g2_einvn_8 | 39.92 | A -> Z | 23.8 / 16.3 | 15.75 |
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 56.25 | 131.8 | 7412 | 1.17 |
+| flintmux_tinv_16 | 30.84 | 137.7 | 4249 | 0.67 |
 | sg13g2_einvn_2 | 16.33 | 466.3 | 7614 | 1.21 |
 | sg13g2_einvn_4 | 23.59 | 267.5 | 6310 | 1.00 |
 | sg13g2_einvn_8 | 39.92 | 163.5 | 6526 | 1.03 |
