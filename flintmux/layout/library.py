@@ -18,11 +18,33 @@ from flintmux.layout.generators.mux import SERMUX_X2, sermux
 from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.generators.dly import dly
+from flintmux.layout.generators.dlyt import dlybias, dlyt
 from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
 DLY_OUT = (0.74, 1.12, 0.13)        # delay chains' output inverter (wn, wp, L): the kit's x1
+
+
+@dataclass(frozen=True)
+class Bias:
+    """How a cell's analog bias inputs are held at DC (characterization, functional check,
+    datasheet): by ``cell`` (a bias cell of this list) whose ``control`` pin sits at a fraction
+    of VDD; ``points`` name the operating points (fraction of VDD each), ``nominal`` the one the
+    per-corner Liberty, the functional check and the block's STA use."""
+    cell: str
+    control: str
+    points: tuple[tuple[str, float], ...]
+    nominal: str
+
+    def level(self, point: str | None = None) -> float:
+        return dict(self.points)[point or self.nominal]
+
+
+# issue 16: VCTRL = 0.40 / 0.60 / 1.00 x VDD (bench/tunable_sizing.py --final: ratio >= 2.4
+# between min and max at every corner; mid: the slow corner's delay inside the 2 ns slot
+# of the functional check)
+DLYT_BIAS = Bias("flintmux_dlybias_1", "VCTRL", (("min", 0.40), ("mid", 0.60), ("max", 1.00)), "mid")
 
 
 @dataclass(frozen=True)
@@ -39,7 +61,9 @@ class CellSpec:
     sequential: dict = field(default_factory=dict)   # clocked cells: clock pin, launch edges
     kit_peer: tuple[str, ...] = ()  # nearest sg13g2_stdcell cells, for the datasheet comparison
     kind: str = "row"               # "row" (CoreSite) or "slice" (pad pitch)
-    analog: tuple[str, ...] = ()    # bias pins (slices: VBIAS), INOUT USE ANALOG in the LEF
+    analog: tuple[str, ...] = ()    # bias pins (slices: VBIAS), USE ANALOG in the LEF
+    analog_out: tuple[str, ...] = ()  # those of ``analog`` the cell drives (a bias cell's outputs)
+    bias: "Bias | None" = None      # analog inputs held by a bias cell at a DC control (see Bias)
     generator: str = "klayout.db"   # which drawing engine, for the datasheet
     why: str = ("PDKMaster/c4m-flexcell canvas cannot fit the 3.78 um CoreSite row "
                 "(\"Not enough height for fitting one row\")")
@@ -115,6 +139,15 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
       for st in ([(0.30, 0.75, 1.0), DLY_OUT],
                  [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.75)] * 2 + [DLY_OUT],
                  [(0.30, 0.60, 0.13)] + [(0.30, 0.60, 0.4)] * 6 + [DLY_OUT])],
+    # --- issue 16, part 2: the current-starved tunable delay and its bias cell (a row cell:
+    # it sits beside the tunable cells it biases; bench/tunable_sizing.py --final,
+    # reports/tunable.md). The tunable cell's VBN/VBP are held during characterization and
+    # the functional check by the bias cell itself at a DC control (CellSpec.bias) ---
+    CellSpec("flintmux_dlyt_1", dlyt, dict(n=3, wn=0.30, wp=0.60, out=DLY_OUT[:2]), ("A",), ("X",),
+             function={"X": "A"}, analog=("VBN", "VBP"), bias=DLYT_BIAS,
+             kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")),
+    CellSpec("flintmux_dlybias_1", dlybias, dict(wi=0.50, li=1.0, wd=0.30, wpd=0.60, ld=0.13),
+             analog=("VCTRL", "VBN", "VBP"), analog_out=("VBN", "VBP")),
 ]}
 
 
