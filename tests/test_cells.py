@@ -6,6 +6,7 @@ import pytest
 
 from conftest import record
 from flintmux.layout.build import BUILD
+from flintmux.verify import biasdc
 from flintmux.verify.funcsim import functional_check
 from flintmux.layout.library import CELLS
 from flintmux.verify.kit import extract, run_lvs
@@ -33,14 +34,39 @@ def extracted(gds):
     return {n: extract(n, gds[n], BUILD / "ext" / n) for n in NAMES}
 
 
+LOGIC = [n for n in NAMES if CELLS[n].outputs]
+NO_LOGIC = [n for n in NAMES if not CELLS[n].outputs]     # bias cells: a DC test instead
+
+
+def held(spec, corner: str):
+    """Analog bias inputs held by their bias cell at the nominal control (issue 16)."""
+    if spec.bias and spec.bias.cell != spec.name:
+        return biasdc.hold(spec, corner, workdir=BUILD / "sim" / spec.name / f"bias_{corner}")
+    return None
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", LOGIC)
 def test_extracted_matches_verilog(name, corner, extracted):
     spec = CELLS[name]
     record(name, "ext", "magic-C")
     vectors, warmup = spec.sim_vectors()
     res = functional_check(cell=name, spice_path=extracted[name], verilog_path=spec.verilog,
                            inputs=list(spec.inputs), outputs=list(spec.outputs), corner=corner,
-                           workdir=BUILD / "sim" / name / corner, vectors=vectors, warmup=warmup)
+                           workdir=BUILD / "sim" / name / corner, vectors=vectors, warmup=warmup,
+                           hold=held(spec, corner))
     record(name, f"sim-{corner}", "match" if res.ok else "FAIL")
     assert res.ok, f"{name} @ {corner}:\n{res.table()}"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("name", NO_LOGIC)
+def test_extracted_dc_matches_datasheet(name, corner):
+    """A cell with no logic (the tunable delay's bias) gets its stated DC test: output
+    voltages and mirror currents over the control range against the datasheet's figures
+    (reports/tunable.toml), within biasdc.TOL_MV / TOL_REL."""
+    spec = CELLS[name]
+    fresh = biasdc.bias_dc(spec, corner, workdir=BUILD / "sim" / name / "dc")
+    bad = biasdc.compare_dc(fresh, biasdc.load()[name][biasdc.corner_name(corner)])
+    record(name, f"dc-{corner}", "match" if not bad else "FAIL")
+    assert not bad, f"{name} @ {corner}: " + "; ".join(bad)

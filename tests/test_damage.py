@@ -19,7 +19,9 @@ from conftest import record_damage
 from flintmux.layout.build import BUILD
 from flintmux.verify.damage import remove_via, spacing_cut, swap_labels
 from flintmux.errors import FlowError
+from flintmux.verify import biasdc
 from flintmux.verify.funcsim import functional_check
+from test_cells import held
 from flintmux.layout.library import CELLS
 from flintmux.verify.kit import extract, run_drc, run_lvs
 
@@ -63,6 +65,16 @@ def test_inputs_swapped_caught_by_sim(name, gds):
     the Via1 that lands its first inner net on the next stage's input removed."""
     spec = CELLS[name]
     out = DMG / "swap" / f"{name}.gds"
+    if not spec.outputs:
+        # a bias cell (no logic): its two outputs' labels traded, caught by its DC test
+        a, b = spec.analog_out[:2]
+        swap_labels(gds[name], name, out, a, b)
+        net = DMG / "swap" / f"dc_{name}"
+        fresh = biasdc.bias_dc(spec, "typ", workdir=net, gds=out)
+        bad = biasdc.compare_dc(fresh, biasdc.load()[name][biasdc.corner_name("typ")])
+        record_damage(name, f"swap {a}/{b}", "DC" if bad else "MISSED")
+        assert bad, f"the DC test passed {name} with {a}/{b} swapped"
+        return
     if len(spec.inputs) >= 2:
         a, b = spec.inputs[:2]
         swap_labels(gds[name], name, out, a, b)
@@ -78,7 +90,8 @@ def test_inputs_swapped_caught_by_sim(name, gds):
     try:
         res = functional_check(cell=name, spice_path=net, verilog_path=spec.verilog,
                                inputs=list(spec.inputs), outputs=list(spec.outputs), corner="typ",
-                               workdir=DMG / "swap" / f"sim_{name}", vectors=vectors, warmup=warmup)
+                               workdir=DMG / "swap" / f"sim_{name}", vectors=vectors, warmup=warmup,
+                               hold=held(spec, "typ"))
         caught = not res.ok
     except FlowError:
         caught = True

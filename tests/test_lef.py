@@ -49,10 +49,14 @@ def test_lef_header_and_pins(name):
     if style["site"]:
         assert f"SITE {style['site']} ;" in body
     pins = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.S | re.M))
-    assert set(pins) == set(spec.inputs) | set(spec.outputs) | {"VDD", "VSS"}
+    assert set(pins) == set(spec.inputs) | set(spec.outputs) | set(spec.analog) | {"VDD", "VSS"}
     gates, diffs = cdl_terminals(spec.cdl)
-    for p in spec.inputs:
-        assert "DIRECTION INPUT ;" in pins[p] and "USE SIGNAL ;" in pins[p]
+    # a row cell's analog pins (issue 16: bias inputs and the bias cell's outputs) are routed
+    # nets with a direction and antenna figures, USE ANALOG
+    ain = [p for p in spec.analog if p not in spec.analog_out]
+    for p in list(spec.inputs) + ain:
+        use = "ANALOG" if p in spec.analog else "SIGNAL"
+        assert "DIRECTION INPUT ;" in pins[p] and f"USE {use} ;" in pins[p], pins[p]
         # what the pin touches, as the hand-written CDL says: a gate (inverter input)
         # and/or a diffusion (transmission-gate input); each needs its antenna figure
         assert p in gates or p in diffs, f"input {p} reaches no transistor in {spec.cdl.name}"
@@ -60,8 +64,9 @@ def test_lef_header_and_pins(name):
             f"input {p}: ANTENNAGATEAREA {'missing' if p in gates else 'on a pin that reaches no gate'}"
         assert ("ANTENNADIFFAREA" in pins[p]) == (p in diffs), \
             f"input {p}: ANTENNADIFFAREA {'missing' if p in diffs else 'on a pin that reaches no diffusion'}"
-    for p in spec.outputs:
+    for p in list(spec.outputs) + list(spec.analog_out):
         assert "DIRECTION OUTPUT ;" in pins[p] and "ANTENNADIFFAREA" in pins[p]
+        assert ("USE ANALOG ;" in pins[p]) == (p in spec.analog), pins[p]
     for p, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         assert "DIRECTION INOUT ;" in pins[p] and f"USE {use} ;" in pins[p]
         assert "SHAPE ABUTMENT ;" in pins[p]
@@ -111,7 +116,7 @@ def test_openroad_reads_lefs(with_kit_cells):
         v = parse_lef(lef_path(spec).read_text())[n]
         w, h, npins, site = masters[n]
         assert (int(w), int(h)) == (round(v.size[0] * 1000), round(v.size[1] * 1000))
-        assert int(npins) == len(spec.inputs) + len(spec.outputs) + 2
+        assert int(npins) == len(spec.inputs) + len(spec.outputs) + len(spec.analog) + 2
         if MACRO_STYLE[spec.kind]["site"]:
             assert site == MACRO_STYLE[spec.kind]["site"]
 
@@ -124,7 +129,7 @@ def test_lef_agrees_with_layout(name, gds):
 
 def _pins(name):
     spec = CELLS[name]
-    return list(spec.inputs) + list(spec.outputs) + ["VDD", "VSS"]
+    return list(spec.inputs) + list(spec.outputs) + list(spec.analog) + ["VDD", "VSS"]
 
 
 @pytest.mark.parametrize("name,pin", [(n, p) for n in NAMES for p in _pins(n)])
@@ -143,7 +148,7 @@ def test_pin_moved_off_shape_is_caught(name, pin, gds):
 @pytest.mark.parametrize("name", NAMES)
 def test_pin_missing_from_lef_is_caught(name, gds):
     text = lef_path(CELLS[name]).read_text()
-    pin = CELLS[name].inputs[0]
+    pin = (CELLS[name].inputs + CELLS[name].analog)[0]
     cut = re.sub(rf"^  PIN {pin}\n.*?^  END {pin}\n", "", text, flags=re.S | re.M)
     bad = DMG / f"{name}_{pin}_dropped.lef"
     bad.parent.mkdir(parents=True, exist_ok=True)

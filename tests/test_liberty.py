@@ -33,7 +33,8 @@ SEQ = sorted(n for n, s in CELLS.items() if s.sequential)
 CHECK = BUILD / "libcheck"
 TOLERANCE = 0.10          # re-simulated arc vs table (issue 3)
 
-FILES = ([liberty.cell_lib_path(Path(), n, c) for n in NAMES + SEQ for c in CORNERS]
+FILES = ([liberty.cell_lib_path(Path(), n, c, p) for n in NAMES + SEQ for c in CORNERS
+          for p in char.points(CELLS[n])]
          + [liberty.library_path(Path(), c) for c in CORNERS])
 
 
@@ -81,6 +82,13 @@ def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -
              f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
              f".temp {c['temp']}", f"Vdd vdd 0 {vdd}"]
     meas = []
+    held = {}
+    if spec.bias and spec.bias.cell != spec.name:
+        # analog bias inputs: the bias cell at the nominal control, as the table was made
+        from flintmux.verify.biasdc import hold
+        h = hold(spec, corner, workdir=workdir / "bias")
+        lines += h.lines
+        held = h.nodes
     for k, side in enumerate(arc["sides"]):
         lo = char.output_value(spec, arc["out"], {**side, arc["pin"]: 0})
         v0, v1 = (0, vdd) if lo == "0" else (vdd, 0)          # the pin edge that makes out rise
@@ -97,6 +105,8 @@ def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -
                 lines.append(f"C{k}_{p} o{k}_{p} 0 {arc['load']}p")
             elif p.lower() in ("vdd", "vpwr"):
                 nodes.append("vdd")
+            elif p in held:
+                nodes.append(held[p])
             else:
                 nodes.append("0")
         lines.append(f"X{k} {' '.join(nodes)} {spec.name}")

@@ -375,9 +375,14 @@ def subckt_ports(text: str, cell: str) -> list[str]:
 class Characterizer:
     """The sweep of one cell at one corner inside one ngspice process."""
 
-    def __init__(self, spec, netlist: Path, corner: str, workdir: Path):
+    def __init__(self, spec, netlist: Path, corner: str, workdir: Path, point: str | None = None):
         from flintmux.verify.funcsim import rewrite_spice
-        self.spec, self.corner = spec, corner
+        self.spec, self.corner, self.point = spec, corner, point
+        # analog bias inputs held at DC by the bias cell at the control point (issue 16)
+        self.hold = None
+        if spec.bias:
+            from flintmux.verify.biasdc import hold
+            self.hold = hold(spec, corner, point, workdir=workdir / "bias")
         self.c = CORNERS[corner]
         self.vdd = float(self.c["vdd"])
         self.workdir = workdir
@@ -403,6 +408,7 @@ class Characterizer:
                 raise FlowError(f"{self.spec.name}: pin {p} is not a port of the extracted subckt "
                                 f"({' '.join(self.ports)})")
         known = {p.lower() for p in self.spec.inputs + self.spec.outputs} | _POWER | _GROUND
+        known |= {p.lower() for p in (self.hold.nodes if self.hold else {})}
         extra = [p for p in self.ports if p.lower() not in known]
         if extra:
             raise FlowError(f"{self.spec.name}: extracted ports {' '.join(extra)} are neither pins nor supplies")
@@ -410,9 +416,12 @@ class Characterizer:
     def _deck(self, ngd: Path) -> str:
         s, c = self.spec, self.c
         conn = []
+        held = {p.lower(): n for p, n in (self.hold.nodes if self.hold else {}).items()}
         for p in self.ports:
             pl = p.lower()
-            if pl in {i.lower() for i in s.inputs}:
+            if pl in held:
+                conn.append(held[pl])
+            elif pl in {i.lower() for i in s.inputs}:
                 conn.append(f"in_{pl}")
             elif pl in {o.lower() for o in s.outputs}:
                 conn.append(f"pin_{pl}")
@@ -425,7 +434,7 @@ class Characterizer:
                  ".include 'dut.spice'",
                  f".temp {c['temp']:g}",
                  f".option noacct {SIM_OPTIONS}".rstrip(),
-                 f"Vdd vdd 0 {self.vdd:g}"]
+                 f"Vdd vdd 0 {self.vdd:g}"] + (self.hold.lines if self.hold else [])
         for p in s.inputs:
             pl = p.lower()
             lines.append(f"V{pl} in_{pl} 0 PULSE(0 0 1n 100p 100p 1n 10n)")
@@ -1105,11 +1114,20 @@ def cell_area(spec) -> float:
     return round(box.width() * ly.dbu, 4) * round(box.height() * ly.dbu, 4)
 
 
-def _job(name: str, netlist: str, corner: str) -> dict:
+def _job(name: str, netlist: str, corner: str, point: str | None = None) -> dict:
     from flintmux.layout.library import get
     spec = get(name)
-    ch = Characterizer(spec, Path(netlist), corner, char_root() / name / corner)
+    ch = Characterizer(spec, Path(netlist), corner, char_root() / name / (corner + (f"_{point}" if point else "")),
+                       point)
     return ch.run()
+
+
+def points(spec) -> list[str | None]:
+    """The control points a cell is characterized at: None (the nominal one, the per-corner
+    Liberty) and, for a cell with bias inputs, every other named point (its own file)."""
+    if not spec.bias or spec.bias.cell == spec.name:
+        return [None]
+    return [None] + [p for p, _ in spec.bias.points if p != spec.bias.nominal]
 
 
 def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=False) -> dict:
@@ -1128,23 +1146,25 @@ def characterize(specs, corners, out_root: Path, jobs: int | None = None, quiet=
     results, times = {}, {}
     # the longest jobs first (the clocked cells' setup/hold searches take ~5x a combinational
     # cell), so the short ones fill the workers at the end instead of one long job trailing
-    todo = [(s.name, c) for s in sorted(specs, key=lambda s: not s.sequential) for c in corners]
+    todo = [(s.name, c, p) for s in sorted(specs, key=lambda s: not s.sequential) for c in corners
+            for p in points(s)]
     # workers (and through them their ngspice) end with this process, e.g. when a test run stops
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(todo))), initializer=_die_with_parent) as ex:
-        futs = {ex.submit(_job, n, str(nets[n]), c): (n, c) for n, c in todo}
+        futs = {ex.submit(_job, n, str(nets[n]), c, p): (n, c, p) for n, c, p in todo}
         for f in as_completed(futs):
-            n, c = futs[f]
+            n, c, p = futs[f]
             r = f.result()
-            results[(n, c)] = r
-            times[(n, c)] = r["seconds"]
-            (char_root() / n / f"{c}.json").write_text(json.dumps(r, indent=1, sort_keys=True))
+            results[(n, c, p or "")] = r
+            times[(n, c) if p is None else (n, f"{c}_{p}")] = r["seconds"]
+            tag = c + (f"_{p}" if p else "")
+            (char_root() / n / f"{tag}.json").write_text(json.dumps(r, indent=1, sort_keys=True))
             if not quiet:
-                print(f"[char]  {n:24s} {c:16s} {r['ntran']:4d} transients ({r['seconds']:.1f}s)", flush=True)
+                print(f"[char]  {n:24s} {tag:16s} {r['ntran']:4d} transients ({r['seconds']:.1f}s)", flush=True)
     from flintmux.layout.library import get
-    for (n, c), r in sorted(results.items()):
-        path = out_root / "cells" / n / f"{n}_{c}.lib"
+    for (n, c, p), r in sorted(results.items()):
+        path = liberty.cell_lib_path(out_root, n, c, p or None)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty.cell_library(get(n), r, areas[n]))
+        path.write_text(liberty.cell_library(get(n), r, areas[n], p or None))
     for c in corners:
         lib = liberty.assemble(out_root, c)
         if not quiet:

@@ -29,8 +29,8 @@ DLY_OUT = (0.74, 1.12, 0.13)        # delay chains' output inverter (wn, wp, L):
 @dataclass(frozen=True)
 class Bias:
     """How a cell's analog bias inputs are held at DC (characterization, functional check,
-    datasheet): by ``cell`` (a bias cell of this list) whose ``control`` pin sits at a fraction
-    of VDD; ``points`` name the operating points (fraction of VDD each), ``nominal`` the one the
+    datasheet): by ``cell`` (a bias cell of this list; the cell itself for a bias cell, whose
+    control pin is then driven directly) whose ``control`` pin sits at a fraction of VDD; ``points`` name the operating points (fraction of VDD each), ``nominal`` the one the
     per-corner Liberty, the functional check and the block's STA use."""
     cell: str
     control: str
@@ -41,10 +41,10 @@ class Bias:
         return dict(self.points)[point or self.nominal]
 
 
-# issue 16: VCTRL = 0.40 / 0.60 / 1.00 x VDD (bench/tunable_sizing.py --final: ratio >= 2.4
-# between min and max at every corner; mid: the slow corner's delay inside the 2 ns slot
-# of the functional check)
-DLYT_BIAS = Bias("flintmux_dlybias_1", "VCTRL", (("min", 0.40), ("mid", 0.60), ("max", 1.00)), "mid")
+# issue 16: VCTRL = 0.40 / 0.70 / 1.00 x VDD (extracted, reports/tunable.md: delay ratio
+# min/max >= 2.4 at every corner; mid: the slow corner's extracted delay, ~1.4 ns, inside the
+# functional check's 2 ns slot)
+DLYT_BIAS = Bias("flintmux_dlybias_1", "VCTRL", (("min", 0.40), ("mid", 0.70), ("max", 1.00)), "mid")
 
 
 @dataclass(frozen=True)
@@ -147,7 +147,9 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              function={"X": "A"}, analog=("VBN", "VBP"), bias=DLYT_BIAS,
              kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")),
     CellSpec("flintmux_dlybias_1", dlybias, dict(wi=0.50, li=1.0, wd=0.30, wpd=0.60, ld=0.13),
-             analog=("VCTRL", "VBN", "VBP"), analog_out=("VBN", "VBP")),
+             analog=("VCTRL", "VBN", "VBP"), analog_out=("VBN", "VBP"),
+             # its own control held at the tunable cell's nominal point (static power in the Liberty)
+             bias=Bias("flintmux_dlybias_1", "VCTRL", DLYT_BIAS.points, DLYT_BIAS.nominal)),
 ]}
 
 

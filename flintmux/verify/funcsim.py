@@ -232,7 +232,7 @@ def _run_verilog(cell, verilog_path, inputs, outputs, vectors, workdir) -> list[
 # --------------------------------------------------------------------------
 # SPICE side
 
-def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff):
+def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff, hold=None):
     ngspice = _need_tool("ngspice")
     c = CORNERS[corner]
     vdd = float(c["vdd"])
@@ -251,6 +251,7 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
 
     lower_in = {p.lower(): p for p in inputs}
     lower_out = {p.lower(): p for p in outputs}
+    held = {p.lower(): n for p, n in (hold.nodes if hold else {}).items()}
 
     def conn(copy: str) -> str:
         nodes = []
@@ -264,6 +265,8 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
                 nodes.append("vdd")
             elif pl in _GROUND:
                 nodes.append("0")
+            elif pl in held:
+                nodes.append(held[pl])
             else:  # validated earlier
                 raise ValueError(f"port {p} of {cell} is not an input, output, or supply")
         return " ".join(nodes)
@@ -276,6 +279,8 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
             f".temp {c['temp']}",
             ".option noacct",
             f"Vdd vdd 0 {vdd}"]
+    if hold:
+        deck += hold.lines
     for i, p in enumerate(inputs):
         vals = [int(v[p]) for v in vectors]
         # fractional-ps offsets so no two sources share breakpoints on round times
@@ -328,12 +333,13 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
 def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs: list[str],
                      outputs: list[str], corner: str, workdir: Path,
                      vectors: list[dict[str, int]] | None = None, load_ff: float = 5.0,
-                     warmup: int = 0) -> CheckResult:
+                     warmup: int = 0, hold=None) -> CheckResult:
     """Compare the SPICE netlist with the Verilog model vector by vector.
 
     Vectors are applied in order, so a sequence also checks sequential cells;
     the first ``warmup`` rows (state still unknown in the model) are simulated
-    but not compared.
+    but not compared. ``hold`` (flintmux.verify.biasdc.Hold): analog bias ports held at
+    DC by extra deck lines (a bias cell at a stated control), its ``nodes`` {port: node}.
     """
     import time
     t0 = time.monotonic()
@@ -360,9 +366,11 @@ def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs:
     if not pl & _POWER or not pl & _GROUND:
         raise ValueError(f".subckt {cell} needs VDD and VSS ports (ports: {' '.join(ports)})")
     known = {p.lower() for p in inputs + outputs} | _POWER | _GROUND
+    known |= {p.lower() for p in (hold.nodes if hold else {})}
     extra = [p for p in ports if p.lower() not in known]
     if extra:
-        raise ValueError(f"ports {' '.join(extra)} of .subckt {cell} are neither listed inputs/outputs nor VDD/VSS")
+        raise ValueError(f"ports {' '.join(extra)} of .subckt {cell} are neither listed inputs/outputs nor VDD/VSS"
+                         + ("" if hold else " (an analog bias port needs a hold: flintmux.verify.biasdc.hold)"))
 
     if vectors is None:
         vectors = gray_vectors(inputs)
@@ -376,7 +384,7 @@ def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs:
 
     spice_text, _ = rewrite_spice(raw)
     v_rows = _run_verilog(cell, verilog_path, inputs, outputs, vectors, workdir)
-    s_rows, volts = _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff)
+    s_rows, volts = _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff, hold)
 
     rows = [(vec, vo, so) for vec, vo, so in zip(vectors, v_rows, s_rows)]
     bad = sum(1 for _, vo, so in rows[warmup:] if vo != so)

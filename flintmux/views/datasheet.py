@@ -59,6 +59,10 @@ def _ps(v: float | None) -> str:
 
 def _fmt_fn(spec: CellSpec) -> list[str]:
     rows = []
+    if not spec.outputs:                 # a bias cell: analog only (issue 16)
+        return [f"Analog: {', '.join(p for p in spec.analog if p not in spec.analog_out)} -> "
+                f"{', '.join(spec.analog_out)} (DC levels; see DC figures). No logic function, "
+                "no timing arc."]
     if spec.sequential:
         q = spec.sequential
         rows.append(f"| {q['clock']} | {spec.outputs[0]} |")
@@ -214,6 +218,10 @@ def render(spec: CellSpec) -> str:
         caps = [L.pin_cap(libs[c], name, p) for c, _ in CORNERS]
         cap = " / ".join(f"{v * 1000:.2f}" for v in caps) + " (in Z)" if all(v is not None for v in caps) else "-"
         lines.append(f"| {p} | {kind} | {cap} |")
+    for p in spec.analog:
+        d = "analog output" if p in spec.analog_out else "analog input"
+        src = f", from {spec.bias.cell}" if spec.bias and spec.bias.cell != name else ""
+        lines.append(f"| {p} | {d} (bias, a routed net of its own, never a rail{src}) | - |")
     lines += ["| VDD, VSS | supply (Metal1 rails, abutting) | - |", ""]
     lines += _limits(spec, libs["typ"])
     site = float(t["row"]["site_width"])
@@ -266,8 +274,81 @@ def render(spec: CellSpec) -> str:
                   "is worse than the kit's.",
                   "- Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; "
                   "goal figures not met: reports/unmet.toml.", ""]
+    lines += _control_section(spec)
     lines += _kit_section(spec, libs["typ"], w * h)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _control_section(spec: CellSpec) -> list[str]:
+    """Issue 16: a tunable cell's delay against its control, a bias cell's DC figures, both
+    from reports/tunable.toml (python -m flintmux.verify.biasdc --commit, extracted)."""
+    if not spec.bias:
+        return []
+    from flintmux.verify import biasdc
+    data = biasdc.load()
+    b = spec.bias
+    pts = ", ".join(f"{p} = {k:.2f}" for p, k in b.points)
+    levels = data["levels"]
+    cols = [levels.index(k) for _, k in b.points]
+    out = []
+    if b.cell != spec.name:
+        out += [f"## Delay against control ({b.control} / VDD, through {b.cell}; Magic-extracted, 50 ps, "
+                "10 fF, mean of rise and fall, ps)", "",
+                "| corner | " + " | ".join(f"{k:g}" for k in levels) + " |", "|---|" + "---|" * len(levels)]
+        for c, full in CORNERS + [("fast", "fast_1p32V_m40C")]:
+            d = data[spec.name][full]["delay_ps"]
+            out.append(f"| {c} | " + " | ".join(f"{x:.0f}" for x in d) + " |")
+        out += ["", f"- Operating points ({b.control} / VDD): {pts}. The per-corner Liberty is at '{b.nominal}' "
+                f"(the block's STA and the functional check use it); "
+                f"cells/{spec.name}/{spec.name}_<corner>_vctrl_<point>.lib hold the others.",
+                f"- {', '.join(spec.analog)} are held during characterization by {b.cell} (extracted) at the "
+                "point's control, on a supply source of its own. Verilog: parameter DELAY (ns) for a "
+                "simulation without SDF; read it from this table.",
+                f"- Plot: {(PICTURES / (spec.name + '_control.png')).relative_to(ROOT)} (`make`, not committed). "
+                "Figures: `python -m flintmux.verify.biasdc --commit` (reports/tunable.toml).", ""]
+    else:
+        out += [f"## DC figures (Magic-extracted; {b.control} / VDD at the tunable cell's points {pts})", "",
+                "| corner | control | VBN V | VBP V | IDD uA | stage In uA | stage Ip uA |", "|---|---|---|---|---|---|---|"]
+        for c, full in CORNERS + [("fast", "fast_1p32V_m40C")]:
+            r = data[spec.name][full]
+            for (p, k), j in zip(b.points, cols):
+                out.append(f"| {c} | {p} {k:.2f} | {r['vbn'][j]:.3f} | {r['vbp'][j]:.3f} | {r['idd_uA'][j]:.2f} | "
+                           f"{r['in_uA'][j]:.2f} | {r['ip_uA'][j]:.2f} |")
+        out += ["", "- IDD: the cell's supply current; stage In / Ip: the current a starving NMOS / PMOS of "
+                "flintmux_dlyt_1 (0.3 / 0.6 um, L 0.13 um) carries at VBN / VBP with VDD/2 across it. "
+                f"`make check` re-measures every level of reports/tunable.toml: voltages within "
+                f"{biasdc.TOL_MV:g} mV, currents within {biasdc.TOL_REL * 100:g} %.",
+                "- Leakage above = static power at the nominal point "
+                f"({b.nominal} {b.level():.2f} x VDD), mostly the bias current.", ""]
+    return out
+
+
+def render_control_plot(spec: CellSpec, out: Path | None = None) -> Path | None:
+    """The delay-versus-control curve at three corners (PNG into build/datasheets/)."""
+    if not spec.bias or spec.bias.cell == spec.name:
+        return None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from flintmux.verify import biasdc
+    data = biasdc.load()
+    out = out or PICTURES / f"{spec.name}_control.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        ax.plot(data["levels"], data[spec.name][c]["delay_ps"], marker="o", ms=3, label=c)
+    for _, k in spec.bias.points:
+        ax.axvline(k, color="grey", lw=0.6, ls=":")
+    ax.set_yscale("log")
+    ax.set_xlabel(f"{spec.bias.control} / VDD")
+    ax.set_ylabel("A -> X delay, ps (10 fF)")
+    ax.set_title(f"{spec.name}: delay against control (extracted)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return out
 
 
 def _limits(spec: CellSpec, lib: L.Group) -> list[str]:
@@ -406,6 +487,8 @@ def main(argv=None) -> int:
     try:
         for spec in select(a.cells):
             p = render_picture(spec) if a.pictures else write(spec, commit=a.commit)
+            if a.pictures and render_control_plot(spec):
+                print(f"[sheet] {spec.name:24s} {PICTURES / (spec.name + '_control.png')}")
             print(f"[sheet] {spec.name:24s} {p}")
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)

@@ -236,12 +236,19 @@ def macro_text(spec, v: LayoutView) -> str:
             L += ["    DIRECTION INOUT ;", f"    USE {POWER[net]} ;"]
             if style["abutment"]:
                 L.append("    SHAPE ABUTMENT ;")
-        elif net in getattr(spec, "analog", ()):
+        elif net in getattr(spec, "analog", ()) and spec.kind != "row":
             # a bias track: no logic direction, no gate or diffusion a router must protect
             L += ["    DIRECTION INOUT ;", "    USE ANALOG ;"]
         else:
-            d = "INPUT" if net in spec.inputs else "OUTPUT"
-            L += [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
+            # a row cell's analog pin (issue 16: the tunable delay's VBN/VBP inputs, the bias
+            # cell's VCTRL input and VBN/VBP outputs) is a routed net like a signal: a
+            # direction and the antenna figures, USE ANALOG
+            if net in getattr(spec, "analog", ()):
+                d = "OUTPUT" if net in getattr(spec, "analog_out", ()) else "INPUT"
+                L += [f"    DIRECTION {d} ;", "    USE ANALOG ;"]
+            else:
+                d = "INPUT" if net in spec.inputs else "OUTPUT"
+                L += [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
             gate, diff = antenna(v, p)
             lowest = next(m for m in METALS if m in p.shapes)
             if gate > 0:

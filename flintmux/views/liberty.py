@@ -228,7 +228,7 @@ def cell_group(spec, res, area: float) -> str:
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};", f'    cell_footprint : "{footprint(spec)}";']
     leak = res["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
-    for x in leak:
+    for x in leak if ins else []:       # a cell without logic inputs (a bias cell): one state
         L += ["    leakage_power () {", f"      value : {fmt(x['pw'])};",
               f'      when : "{when_expr(x["state"], ins)}";', "    }"]
     groups = _cell_groups(spec, res)
@@ -321,6 +321,11 @@ def cell_group(spec, res, area: float) -> str:
                   "        fall_power (scalar) {", f'          values ("{fmt(ef)}");', "        }",
                   "      }"]
         L.append("    }")
+    # analog pins (issue 16): a direction and no timing; a bias input is held at DC (the
+    # control point in the note above the library), a bias cell's outputs are DC levels
+    for pin in spec.analog:
+        d = "output" if pin in spec.analog_out else "input"
+        L += [f"    pin ({pin}) {{", f'      direction : "{d}";', "    }"]
     L.append("  }")
     return "\n".join(L) + "\n"
 
@@ -349,7 +354,7 @@ def seq_cell_group(spec, res, area: float) -> str:
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};", f'    cell_footprint : "{footprint(spec)}";']
     leak = res["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
-    for x in leak:
+    for x in leak if ins else []:       # a cell without logic inputs (a bias cell): one state
         L += ["    leakage_power () {", f"      value : {fmt(x['pw'])};",
               f'      when : "{when_expr(x["state"], ins)}";', "    }"]
     L += [f"    pin ({out}) {{", '      direction : "output";', f'      function : "{func}";',
@@ -394,13 +399,25 @@ def seq_cell_group(spec, res, area: float) -> str:
     return "\n".join(L) + "\n"
 
 
-def cell_library(spec, res, area: float) -> str:
-    name = lib_name(res["corner"], spec.name)
-    return header(name, res["corner"], bool(spec.sequential)) + cell_group(spec, res, area) + FOOTER
+def cell_library(spec, res, area: float, point: str | None = None) -> str:
+    """One-cell library. ``point``: a cell with bias inputs at a control point other than its
+    nominal one (issue 16): its own library name, the point in a comment."""
+    name = lib_name(res["corner"], spec.name) + (f"_vctrl_{point}" if point else "")
+    text = header(name, res["corner"], bool(spec.sequential)) + cell_group(spec, res, area) + FOOTER
+    return _point_note(spec, point) + text
 
 
-def cell_lib_path(root: Path, cell: str, corner: str) -> Path:
-    return root / "cells" / cell / f"{cell}_{corner}.lib"
+def _point_note(spec, point: str | None) -> str:
+    if not spec.bias or spec.bias.cell == spec.name:
+        return ""
+    b = spec.bias
+    p = point or b.nominal
+    return (f"/* {spec.name}: {', '.join(spec.analog)} held by {b.cell} at {b.control} = "
+            f"{b.level(p):.2f} x VDD (control point '{p}'{', the nominal one' if p == b.nominal else ''}) */\n")
+
+
+def cell_lib_path(root: Path, cell: str, corner: str, point: str | None = None) -> Path:
+    return root / "cells" / cell / f"{cell}_{corner}{f'_vctrl_{point}' if point else ''}.lib"
 
 
 def library_path(root: Path, corner: str) -> Path:
@@ -417,6 +434,9 @@ def assemble(root: Path, corner: str) -> Path:
             print(f"[char]  warning: {p} missing; {name} left out of {lib_name(corner)}", flush=True)
             continue
         text = p.read_text()
+        note = _point_note(CELLS[name], None)
+        if note and text.startswith(note):
+            text = text[len(note):]
         seq = seq or bool(CELLS[name].sequential)
         h = header(lib_name(corner, name), corner, bool(CELLS[name].sequential))
         if not text.startswith(h) or not text.endswith(FOOTER):

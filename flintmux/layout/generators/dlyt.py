@@ -123,10 +123,14 @@ def route(c: RowCell, y: dict, blocks) -> None:
     own Metal1 landing (as generators/dly.py)."""
     tr = m2_tracks(y)
     n_up = sum(1 for t in tr if t > y["ya"])
-    up, low = tr[1:4], tr[n_up:]
+    # chain nets on the second and third upper tracks (as generators/dly.py), VBP on the
+    # top track: a track apart from the chain, whose edges would otherwise couple into
+    # the bias node and load the starved nodes (extracted: ~0.6-0.8 fF per node to VBP on
+    # the track between them)
+    chain, vbp, low = tr[1:3], tr[n_up - 1:n_up], tr[n_up:]
     v, e, ec = R["V1.a"] / 2, R["V1.c"], R["V1.c1"]
     m = v + e
-    top = snap(up[-1] + v + ec)
+    top = snap(chain[-1] + v + ec)
     for b in blocks[1:]:
         x0, y0, x1, _ = b.pins["A"]
         xc = snap((x0 + x1) / 2)
@@ -134,9 +138,13 @@ def route(c: RowCell, y: dict, blocks) -> None:
         c.rect("Metal1", *b.pins["A"])
     nets = {f"n{i + 1}": [b.pins["Y"], blocks[i + 1].pins["A"]] for i, b in enumerate(blocks[:-1])}
     starved = blocks[:-1]
-    nets["vbp"] = [b.pins["VBP"] for b in starved]
-    nets["vbn"] = [b.pins["VBN"] for b in starved]
-    route_m2(c, nets, up + low, n_up=len(up))
+    route_m2(c, nets, chain)
+    vias = dict(c.vias)
+    route_m2(c, {"vbp": [b.pins["VBP"] for b in starved]}, vbp)
+    vias.update(c.vias)
+    route_m2(c, {"vbn": [b.pins["VBN"] for b in starved]}, low)
+    vias.update(c.vias)
+    c.vias = vias
     for pts in c.vias.values():
         for xv, yv in pts:
             c.rect("Metal1", xv - v - e, yv - v - ec, xv + v + e, yv + v + ec)

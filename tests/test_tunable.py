@@ -1,0 +1,134 @@
+"""Issue 16: the current-starved tunable delay against its control, through its bias cell,
+on the Magic-extracted netlists, at typ, slow and fast.
+
+* a fresh delay curve equals the datasheet's figures (reports/tunable.toml, which the
+  datasheet quotes) within biasdc.TOL_REL;
+* the delay falls monotonically with the control at every corner;
+* the tuning range (delay at the 'min' point over the 'max' point) covers the fixed
+  chains' slow/fast spread (reports/delay_vs_kit.md) at every corner, and each fixed
+  chain the demonstrator can match (flintmux_dly4_1, dly8_1) lies inside the range at every
+  corner;
+* the bias cell's VBN rises and VBP falls with the control, and its mirrored stage
+  currents rise, at every corner (its DC figures against the datasheet: tests/test_cells.py).
+Each check is shown to fail on a damaged copy of its input.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from conftest import record
+from flintmux.layout.build import BUILD
+from flintmux.layout.library import CELLS
+from flintmux.layout.template import ROOT
+from flintmux.verify import biasdc
+
+TUNABLE = sorted(n for n, s in CELLS.items() if s.bias and s.bias.cell != n)
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+MATCHED = ("flintmux_dly4_1", "flintmux_dly8_1")     # chains the tunable cell can stand in for
+WORK = BUILD / "tunable"
+
+
+def chain_delays(path=ROOT / "reports" / "delay_vs_kit.md") -> dict[str, dict[str, float]]:
+    """{corner: {chain: extracted delay ps}} from the fixed chains' kit report."""
+    text = path.read_text()
+    out = {}
+    for head, corner in (("## Typical", CORNERS[0]), ("## Slow", CORNERS[1]), ("## Fast", CORNERS[2])):
+        block = text.split(head, 1)[1].split("\n## ", 1)[0]
+        out[corner] = {m.group(1): float(m.group(2)) for m in
+                       re.finditer(r"^\|\s*(flintmux_dly\d_1)\s*\|\s*[\d.]+\s*\|\s*([\d.]+)", block, re.M)}
+    return out
+
+
+def spread() -> float:
+    d = chain_delays()
+    return max(d[CORNERS[1]][c] / d[CORNERS[2]][c] for c in d[CORNERS[1]])
+
+
+def curve_problems(name: str, curves: dict[str, list[float]]) -> list[str]:
+    """Monotonic fall, tuning ratio >= the chains' spread, matched chains inside the range."""
+    spec = CELLS[name]
+    levels = list(biasdc.CURVE)
+    b = spec.bias
+    lo, hi = levels.index(b.level("min")), levels.index(b.level("max"))
+    need, chains, bad = spread(), chain_delays(), []
+    for corner, d in curves.items():
+        if not all(y < x for x, y in zip(d[lo:hi + 1], d[lo + 1:hi + 1])):
+            bad.append(f"{corner}: delay not falling monotonically with the control: {[round(x) for x in d]}")
+        ratio = d[lo] / d[hi]
+        if not ratio >= need:
+            bad.append(f"{corner}: tuning ratio {ratio:.2f} below the fixed chains' slow/fast spread {need:.2f}")
+        for c in MATCHED:
+            t = chains[corner][c]
+            if not d[hi] <= t <= d[lo]:
+                bad.append(f"{corner}: {c} ({t:.0f} ps) outside the range {d[hi]:.0f} .. {d[lo]:.0f} ps")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def fresh():
+    return {n: {c: biasdc.delay_curve(CELLS[n], c, workdir=WORK) for c in CORNERS} for n in TUNABLE}
+
+
+def test_there_is_a_tunable_cell():
+    assert TUNABLE, "library.CELLS has no cell with bias inputs (issue 16)"
+
+
+@pytest.mark.parametrize("name", TUNABLE)
+def test_delay_curve_equals_datasheet(name, fresh):
+    sheet = biasdc.load()[name]
+    bad = [f"{c}: {b}" for c in CORNERS for b in biasdc.compare_curve(fresh[name][c], sheet[c]["delay_ps"])]
+    record(name, "curve", "match" if not bad else "FAIL")
+    assert not bad, f"{name}: " + "; ".join(bad) + f" (re-run {biasdc.COMMAND} if intended)"
+
+
+@pytest.mark.parametrize("name", TUNABLE)
+def test_delay_falls_with_control_and_covers_the_spread(name, fresh):
+    bad = curve_problems(name, fresh[name])
+    assert not bad, f"{name}: " + "; ".join(bad)
+
+
+def test_curve_check_can_fail():
+    """Damage: one point of the committed curve raised (not monotonic), the range narrowed
+    (ratio below the spread, a chain outside): each is named."""
+    name = TUNABLE[0]
+    data = biasdc.load()[name]
+    levels = list(biasdc.CURVE)
+    b = CELLS[name].bias
+    lo, hi = levels.index(b.level("min")), levels.index(b.level("max"))
+    good = {c: list(data[c]["delay_ps"]) for c in CORNERS}
+    assert curve_problems(name, good) == []
+    bump = {c: list(v) for c, v in good.items()}
+    bump[CORNERS[0]][hi] = bump[CORNERS[0]][hi - 1] * 1.01
+    assert any("not falling" in p for p in curve_problems(name, bump))
+    narrow = {c: list(v) for c, v in good.items()}
+    narrow[CORNERS[2]][lo] = narrow[CORNERS[2]][hi] * 1.5
+    probs = curve_problems(name, narrow)
+    assert any("tuning ratio" in p for p in probs) and any("outside the range" in p for p in probs), probs
+    assert biasdc.compare_curve([x * 1.05 for x in good[CORNERS[0]]], good[CORNERS[0]])
+
+
+@pytest.mark.parametrize("name", sorted({CELLS[n].bias.cell for n in TUNABLE}))
+def test_bias_moves_the_right_way(name):
+    data = biasdc.load()[name]
+    bad = []
+    for c in CORNERS:
+        r = data[c]
+        for key, sign in (("vbn", 1), ("vbp", -1), ("in_uA", 1), ("ip_uA", 1), ("idd_uA", 1)):
+            v = r[key]
+            if not all(sign * (y - x) > 0 for x, y in zip(v, v[1:])):
+                bad.append(f"{c}: {key} not {'rising' if sign > 0 else 'falling'} with the control")
+    assert not bad, f"{name}: " + "; ".join(bad)
+
+
+def test_bias_dc_check_can_fail():
+    """Damage: the datasheet's VBN off by 3 mV at one level, a current 2 % off: both named."""
+    name = sorted({CELLS[n].bias.cell for n in TUNABLE})[0]
+    r = biasdc.load()[name][CORNERS[0]]
+    assert biasdc.compare_dc(r, r) == []
+    bad = {k: list(v) for k, v in r.items()}
+    bad["vbn"][3] += 0.003
+    bad["in_uA"][5] *= 1.02
+    probs = biasdc.compare_dc(r, bad)
+    assert any(p.startswith("vbn") for p in probs) and any(p.startswith("in_uA") for p in probs), probs
