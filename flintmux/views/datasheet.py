@@ -232,16 +232,20 @@ def render(spec: CellSpec) -> str:
               f"- Drawn by `{spec.make.__module__}.{spec.make.__name__}` with {spec.generator}; "
               f"not with PDKMaster/c4m-flexcell: {_why(spec)}.",
               "- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, "
-              "kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog "
-              "model at typ and slow, Liberty and LEF equal to regenerated.", "",
+              "kit LVS against the hand-written CDL, "
+              + ("Magic-extracted netlist against the Verilog model at typ and slow"
+                 if spec.outputs else "Magic-extracted netlist's DC figures against this datasheet at "
+                 "typ, slow and fast (no logic: the stated DC test)")
+              + ", Liberty and LEF equal to regenerated.", "",
               f"![layout of {name}]({picture_link(spec)})", "",
               f"Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), "
               f"{PX_PER_UM} pixels per um; `make` builds it from the generator into "
               f"{picture_path(spec).relative_to(ROOT)} (not committed).", ""]
-    lines += [f"## Timing ({SLEW_NS * 1000:.0f} ps input slew 20-80 %, {LOAD_PF * 1000:.0f} fF load; "
-              "from the Liberty, post-layout)", "",
-              "| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |",
-              "|---|---|---|---|---|"]
+    if _arcs(libs["typ"], name):
+        lines += [f"## Timing ({SLEW_NS * 1000:.0f} ps input slew 20-80 %, {LOAD_PF * 1000:.0f} fF load; "
+                  "from the Liberty, post-layout)", "",
+                  "| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |",
+                  "|---|---|---|---|---|"]
     for o, r, tt in _arcs(libs["typ"], name):
         d = {c: (L.delay(libs[c], name, o, r, "cell_rise", SLEW_NS, LOAD_PF, tt),
                  L.delay(libs[c], name, o, r, "cell_fall", SLEW_NS, LOAD_PF, tt)) for c, _ in CORNERS}
@@ -249,7 +253,8 @@ def render(spec: CellSpec) -> str:
               L.delay(libs["typ"], name, o, r, "fall_transition", SLEW_NS, LOAD_PF, tt))
         lines.append(f"| {r} -> {o} | {tt} | {_ps(d['typ'][0])} / {_ps(d['typ'][1])} | "
                      f"{_ps(tr[0])} / {_ps(tr[1])} | {_ps(d['slow'][0])} / {_ps(d['slow'][1])} |")
-    lines.append("")
+    if _arcs(libs["typ"], name):
+        lines.append("")
     checks = [(o, r, tt) for o, r, tt, _ in L.arcs(libs["typ"], name) if tt.startswith(("setup", "hold"))]
     if checks:
         lines += ["| constraint | type | typ rise / fall ps | slow rise / fall ps |", "|---|---|---|---|"]
@@ -260,8 +265,12 @@ def render(spec: CellSpec) -> str:
                          f"{_ps(v['slow'][0])} / {_ps(v['slow'][1])} |")
         lines.append("")
     leak = {c: float(L.cell(libs[c], name).attrs.get("cell_leakage_power", "nan")) for c, _ in CORNERS}
-    lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
-              f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
+    if spec.outputs:
+        lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
+                  f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
+    else:                    # a bias cell: its static current is its power (Liberty leakage)
+        lines += ["## Power", "", f"- Static power (Liberty cell_leakage_power) at the nominal control: "
+                  f"{leak['typ'] / 1e6:.1f} uW typ, {leak['slow'] / 1e6:.1f} uW slow.", ""]
     eye = spec.folder / "eye_claim.toml"
     if eye.is_file():
         import tomllib
@@ -295,7 +304,7 @@ def _control_section(spec: CellSpec) -> list[str]:
         out += [f"## Delay against control ({b.control} / VDD, through {b.cell}; Magic-extracted, 50 ps, "
                 "10 fF, mean of rise and fall, ps)", "",
                 "| corner | " + " | ".join(f"{k:g}" for k in levels) + " |", "|---|" + "---|" * len(levels)]
-        for c, full in CORNERS + [("fast", "fast_1p32V_m40C")]:
+        for c, full in CORNERS + (("fast", "fast_1p32V_m40C"),):
             d = data[spec.name][full]["delay_ps"]
             out.append(f"| {c} | " + " | ".join(f"{x:.0f}" for x in d) + " |")
         out += ["", f"- Operating points ({b.control} / VDD): {pts}. The per-corner Liberty is at '{b.nominal}' "
@@ -309,7 +318,7 @@ def _control_section(spec: CellSpec) -> list[str]:
     else:
         out += [f"## DC figures (Magic-extracted; {b.control} / VDD at the tunable cell's points {pts})", "",
                 "| corner | control | VBN V | VBP V | IDD uA | stage In uA | stage Ip uA |", "|---|---|---|---|---|---|---|"]
-        for c, full in CORNERS + [("fast", "fast_1p32V_m40C")]:
+        for c, full in CORNERS + (("fast", "fast_1p32V_m40C"),):
             r = data[spec.name][full]
             for (p, k), j in zip(b.points, cols):
                 out.append(f"| {c} | {p} {k:.2f} | {r['vbn'][j]:.3f} | {r['vbp'][j]:.3f} | {r['idd_uA'][j]:.2f} | "
@@ -318,8 +327,8 @@ def _control_section(spec: CellSpec) -> list[str]:
                 "flintmux_dlyt_1 (0.3 / 0.6 um, L 0.13 um) carries at VBN / VBP with VDD/2 across it. "
                 f"`make check` re-measures every level of reports/tunable.toml: voltages within "
                 f"{biasdc.TOL_MV:g} mV, currents within {biasdc.TOL_REL * 100:g} %.",
-                "- Leakage above = static power at the nominal point "
-                f"({b.nominal} {b.level():.2f} x VDD), mostly the bias current.", ""]
+                f"- Static power above: at the nominal point ({b.nominal} {b.level():.2f} x VDD), the bias "
+                "current; one bias cell serves every tunable cell on its nets.", ""]
     return out
 
 

@@ -209,6 +209,21 @@ Liberty per corner in `lib/`. The cells of this table are row cells (CoreSite), 
 | flintmux_mux2tg_1, _2, _4 | X = S ? A1 : A0, transmission-gate style (TG first, two-inverter output; x2/x4 add output fingers, the x4 a two-finger first inverter) | generators/mux2tg.py (compact, hand-placed) |
 | flintmux_sermux_1, _2 | half-rate 2:1 serialiser: CK=1 Y=D0 (taken at CK rise), CK=0 Y=D1 (at CK fall) | generators/mux.py (blocks) |
 | flintmux_dly2_1, _dly4_1, _dly8_1 | X = A after 2 / 4 / 8 inverters (long-L inner stages; 366 / 752 / 1035 ps typ at 10 fF, extracted) | generators/dly.py (blocks.inv with a gate length) |
+| flintmux_dlyt_1 | X = A after 3 current-starved inverters and an output inverter; analog inputs VBN / VBP set the delay (557 .. 2829 ps typ over VCTRL = 1.00 .. 0.40 VDD, extracted) | generators/dlyt.py |
+| flintmux_dlybias_1 | bias for flintmux_dlyt_1: analog VCTRL -> VBN, VBP (no logic; a DC test instead of the Verilog comparison) | generators/dlyt.py |
+
+Tunable delay and bias (issue 16; reports/tunable.md). The bias cell is a row cell, placed
+beside the tunable cells it biases; VBN/VBP are pins and routed nets of their own (LEF
+`USE ANALOG`, never a rail). `CellSpec.bias` names a cell's bias cell, its control pin and the
+control points (VCTRL = 0.40 / 0.70 / 1.00 x VDD, nominal 0.70):
+`flintmux.verify.biasdc.hold` puts the bias cell (extracted, on a supply source of its own)
+into the functional check, the characterization and the Liberty re-simulation, so the bias
+pins sit at the DC levels the real bias cell gives at that control. The per-corner Liberty
+is at the nominal point; `cells/flintmux_dlyt_1/*_vctrl_{min,max}.lib` hold the others.
+`python -m flintmux.verify.biasdc --commit` measures the delay-versus-control curve and the
+bias cell's DC figures into reports/tunable.toml (the datasheets quote it, tests re-measure it);
+`python -m bench.tunable_report --report reports/tunable.md`. In the tx4 block the bias cell's
+control is the block port `vctrl` and its outputs feed the tunable cell.
 
 Composed cells (`generators/blocks.py`) are built from stage blocks (inverter,
 clocked inverter with split EN/ENB gate, TG pair) that share rail and output
