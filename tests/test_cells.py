@@ -64,7 +64,7 @@ def test_extracted_matches_verilog(name, corner, extracted):
 def test_extracted_dc_matches_datasheet(name, corner):
     """A cell with no logic (the tunable delay's bias) gets its stated DC test: output
     voltages and mirror currents over the control range against the datasheet's figures
-    (reports/tunable.toml), within biasdc.TOL_MV / TOL_REL."""
+    (cells/<name>/figures.toml, which the datasheet quotes), within biasdc.TOL_MV / TOL_REL."""
     spec = CELLS[name]
     fresh = biasdc.bias_dc(spec, corner, workdir=BUILD / "sim" / name / "dc")
     bad = biasdc.compare_dc(fresh, biasdc.load()[name][biasdc.corner_name(corner)])

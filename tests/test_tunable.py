@@ -1,7 +1,7 @@
 """Issue 16: the current-starved tunable delay against its control, through its bias cell,
 on the Magic-extracted netlists, at typ, slow and fast.
 
-* a fresh delay curve equals the datasheet's figures (reports/tunable.toml, which the
+* a fresh delay curve equals the datasheet's figures (cells/<name>/figures.toml, which the
   datasheet quotes) within biasdc.TOL_REL;
 * the delay falls monotonically with the control at every corner;
 * the tuning range (delay at the 'min' point over the 'max' point) covers the fixed

@@ -12,7 +12,7 @@
   fall) against the control, driven by its bias cell.
 
     python -m flintmux.verify.biasdc            # measure and print
-    python -m flintmux.verify.biasdc --commit   # also write reports/tunable.toml (the datasheets' figures)
+    python -m flintmux.verify.biasdc --commit   # also write cells/<name>/figures.toml (the datasheets' figures)
 """
 from __future__ import annotations
 
@@ -30,7 +30,6 @@ from flintmux.verify.slicebench import _head, extracted, ngspice
 
 WORK = BUILD / "biasdc"
 COMMAND = "python -m flintmux.verify.biasdc --commit"
-MEASURED = ROOT / "reports" / "tunable.toml"
 # the control levels of the tables (fraction of VDD): the operating points and the curve
 CURVE = tuple(round(0.35 + 0.05 * i, 2) for i in range(14))
 REPLICA = (("n", 0.30, 0.13), ("p", 0.60, 0.13))   # starving devices of flintmux_dlyt_1 (CDL)
@@ -200,40 +199,59 @@ def measure(corners=tuple(CORNERS)) -> dict:
     return out
 
 
-def toml_text(res: dict) -> str:
-    o = ["# The tunable delay against its control and the bias cell's DC figures, measured by",
+FIGURES = "figures.toml"      # cells/<name>/figures.toml: the measured figures the datasheet quotes
+
+
+def toml_text(name: str, per: dict) -> str:
+    o = [f"# {name}: " + ("its DC figures against its control" if isinstance(next(iter(per.values())), dict)
+                          else "its delay against its control (through its bias cell)")
+         + ", measured by",
          f"# `{COMMAND}` on the Magic-extracted netlists (flintmux/verify/biasdc.py);",
-         "# the datasheets and reports/tunable.md quote them. Control = VCTRL / VDD.", "",
-         "levels = [" + ", ".join(f"{k:g}" for k in CURVE) + "]", ""]
-    for name, per in res.items():
-        for c, r in per.items():
-            o.append(f"[{name}.{c}]")
-            if isinstance(r, dict):
-                o += [f"{k} = [" + ", ".join(f"{x:.6g}" for x in v) + "]" for k, v in r.items()]
-            else:
-                o.append("delay_ps = [" + ", ".join(f"{x:.6g}" for x in r) + "]")
-            o.append("")
+         "# the datasheet, reports/tunable.md and the tests quote them. Control = VCTRL / VDD.", "",
+         "levels = [" + ", ".join(f"{k:g}" for k in CURVE) + "]",
+         f"tol_mv = {TOL_MV:g}      # re-measured against these figures: voltages within tol_mv,",
+         f"tol_rel = {TOL_REL:g}    # currents and delays within tol_rel (relative)", ""]
+    for c, r in per.items():
+        o.append(f"[{c}]")
+        if isinstance(r, dict):
+            o += [f"{k} = [" + ", ".join(f"{x:.6g}" for x in v) + "]" for k, v in r.items()]
+        else:
+            o.append("delay_ps = [" + ", ".join(f"{x:.6g}" for x in r) + "]")
+        o.append("")
     return "\n".join(o)
 
 
-def load(path: Path = MEASURED) -> dict:
+def load() -> dict:
+    """Every cell's committed figures: {"levels", "tol_mv", "tol_rel", <cell>: {corner: {...}}}."""
     import tomllib
-    if not path.is_file():
-        raise FlowError(f"{path} missing; run {COMMAND}")
-    return tomllib.loads(path.read_text())
+    from flintmux.layout.library import CELLS
+    out: dict = {}
+    for s in CELLS.values():
+        if not s.bias:
+            continue
+        path = s.folder / FIGURES
+        if not path.is_file():
+            raise FlowError(f"{path} missing; run {COMMAND}")
+        d = tomllib.loads(path.read_text())
+        for k in ("levels", "tol_mv", "tol_rel"):
+            out[k] = d.pop(k)
+        out[s.name] = d
+    return out
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flintmux.verify.biasdc", description=__doc__.splitlines()[0])
-    ap.add_argument("--commit", action="store_true", help=f"write {MEASURED.relative_to(ROOT)}")
+    ap.add_argument("--commit", action="store_true", help=f"write cells/<name>/{FIGURES}")
     a = ap.parse_args(argv)
     try:
-        res = measure()
-        text = toml_text(res)
-        print(text)
-        if a.commit:
-            MEASURED.write_text(text)
-            print(f"[bench] wrote {MEASURED}")
+        from flintmux.layout.library import CELLS
+        for name, per in measure().items():
+            text = toml_text(name, per)
+            print(text)
+            if a.commit:
+                path = CELLS[name].folder / FIGURES
+                path.write_text(text)
+                print(f"[bench] wrote {path}")
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2

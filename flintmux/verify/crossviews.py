@@ -143,8 +143,14 @@ def specify_vs_liberty(lib: L.Group, name: str, verilog: Path) -> list[str]:
 
 # ----------------------------------------------------------------- function vs Verilog
 def _pins(cell: L.Group) -> tuple[list[str], list[str]]:
+    """Logic inputs and outputs; a cell's analog pins (CellSpec.analog: bias levels, issue 16)
+    carry no logic function and are left out."""
+    from flintmux.layout.library import CELLS
+    analog = set(CELLS[cell.name].analog) if cell.name in CELLS else set()
     ins, outs = [], []
     for p in cell.sub("pin"):
+        if p.name in analog:
+            continue
         d = p.attrs.get("direction", "")
         (ins if d == "input" else outs if d == "output" else []).append(p.name)
     return ins, outs

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from flintmux.views import libread as L
 from flintmux.errors import FlowError
-from flintmux.layout.library import CELLS_DIR, CellSpec, select
+from flintmux.layout.library import CELLS, CELLS_DIR, CellSpec, select
 from flintmux.layout.template import ROOT, load as load_template
 from flintmux.layout.tech import kit_file
 
@@ -288,13 +288,31 @@ def render(spec: CellSpec) -> str:
     return "\n".join(lines).rstrip() + "\n"
 
 
+def tunable_figures() -> dict:
+    """Every biased cell's cells/<name>/figures.toml (written by `python -m flintmux.verify.biasdc
+    --commit`; read here, not through flintmux.verify, a layer beside views), merged:
+    {"levels", "tol_mv", "tol_rel", <cell>: {corner: {...}}}."""
+    import tomllib
+    out: dict = {}
+    for s in CELLS.values():
+        if not s.bias:
+            continue
+        path = s.folder / "figures.toml"
+        if not path.is_file():
+            raise FlowError(f"{path} missing; run python -m flintmux.verify.biasdc --commit")
+        d = tomllib.loads(path.read_text())
+        for k in ("levels", "tol_mv", "tol_rel"):
+            out[k] = d.pop(k)
+        out[s.name] = d
+    return out
+
+
 def _control_section(spec: CellSpec) -> list[str]:
     """Issue 16: a tunable cell's delay against its control, a bias cell's DC figures, both
-    from reports/tunable.toml (python -m flintmux.verify.biasdc --commit, extracted)."""
+    from cells/<name>/figures.toml (python -m flintmux.verify.biasdc --commit, extracted)."""
     if not spec.bias:
         return []
-    from flintmux.verify import biasdc
-    data = biasdc.load()
+    data = tunable_figures()
     b = spec.bias
     pts = ", ".join(f"{p} = {k:.2f}" for p, k in b.points)
     levels = data["levels"]
@@ -314,7 +332,7 @@ def _control_section(spec: CellSpec) -> list[str]:
                 "point's control, on a supply source of its own. Verilog: parameter DELAY (ns) for a "
                 "simulation without SDF; read it from this table.",
                 f"- Plot: {(PICTURES / (spec.name + '_control.png')).relative_to(ROOT)} (`make`, not committed). "
-                "Figures: `python -m flintmux.verify.biasdc --commit` (reports/tunable.toml).", ""]
+                "Figures: `python -m flintmux.verify.biasdc --commit` (cells/<name>/figures.toml).", ""]
     else:
         out += [f"## DC figures (Magic-extracted; {b.control} / VDD at the tunable cell's points {pts})", "",
                 "| corner | control | VBN V | VBP V | IDD uA | stage In uA | stage Ip uA |", "|---|---|---|---|---|---|---|"]
@@ -325,8 +343,8 @@ def _control_section(spec: CellSpec) -> list[str]:
                            f"{r['in_uA'][j]:.2f} | {r['ip_uA'][j]:.2f} |")
         out += ["", "- IDD: the cell's supply current; stage In / Ip: the current a starving NMOS / PMOS of "
                 "flintmux_dlyt_1 (0.3 / 0.6 um, L 0.13 um) carries at VBN / VBP with VDD/2 across it. "
-                f"`make check` re-measures every level of reports/tunable.toml: voltages within "
-                f"{biasdc.TOL_MV:g} mV, currents within {biasdc.TOL_REL * 100:g} %.",
+                f"`make check` re-measures every level of figures.toml: voltages within "
+                f"{data['tol_mv']:g} mV, currents within {data['tol_rel'] * 100:g} %.",
                 f"- Static power above: at the nominal point ({b.nominal} {b.level():.2f} x VDD), the bias "
                 "current; one bias cell serves every tunable cell on its nets.", ""]
     return out
@@ -339,8 +357,7 @@ def render_control_plot(spec: CellSpec, out: Path | None = None) -> Path | None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from flintmux.verify import biasdc
-    data = biasdc.load()
+    data = tunable_figures()
     out = out or PICTURES / f"{spec.name}_control.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)

@@ -221,7 +221,7 @@ into the functional check, the characterization and the Liberty re-simulation, s
 pins sit at the DC levels the real bias cell gives at that control. The per-corner Liberty
 is at the nominal point; `cells/flintmux_dlyt_1/*_vctrl_{min,max}.lib` hold the others.
 `python -m flintmux.verify.biasdc --commit` measures the delay-versus-control curve and the
-bias cell's DC figures into reports/tunable.toml (the datasheets quote it, tests re-measure it);
+bias cell's DC figures into cells/<name>/figures.toml (the datasheets quote them, tests re-measure them);
 `python -m bench.tunable_report --report reports/tunable.md`. In the tx4 block the bias cell's
 control is the block port `vctrl` and its outputs feed the tunable cell.
 

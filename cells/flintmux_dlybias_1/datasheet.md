@@ -48,5 +48,5 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | fast | mid 0.70 | 0.841 | 0.490 | 93.52 | 40.78 | 47.20 |
 | fast | max 1.00 | 0.915 | 0.386 | 139.75 | 56.88 | 71.56 |
 
-- IDD: the cell's supply current; stage In / Ip: the current a starving NMOS / PMOS of flintmux_dlyt_1 (0.3 / 0.6 um, L 0.13 um) carries at VBN / VBP with VDD/2 across it. `make check` re-measures every level of reports/tunable.toml: voltages within 2 mV, currents within 1 %.
+- IDD: the cell's supply current; stage In / Ip: the current a starving NMOS / PMOS of flintmux_dlyt_1 (0.3 / 0.6 um, L 0.13 um) carries at VBN / VBP with VDD/2 across it. `make check` re-measures every level of figures.toml: voltages within 2 mV, currents within 1 %.
 - Static power above: at the nominal point (mid 0.70 x VDD), the bias current; one bias cell serves every tunable cell on its nets.

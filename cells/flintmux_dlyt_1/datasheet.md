@@ -56,7 +56,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 - Operating points (VCTRL / VDD): min = 0.40, mid = 0.70, max = 1.00. The per-corner Liberty is at 'mid' (the block's STA and the functional check use it); cells/flintmux_dlyt_1/flintmux_dlyt_1_<corner>_vctrl_<point>.lib hold the others.
 - VBN, VBP are held during characterization by flintmux_dlybias_1 (extracted) at the point's control, on a supply source of its own. Verilog: parameter DELAY (ns) for a simulation without SDF; read it from this table.
-- Plot: build/datasheets/flintmux_dlyt_1_control.png (`make`, not committed). Figures: `python -m flintmux.verify.biasdc --commit` (reports/tunable.toml).
+- Plot: build/datasheets/flintmux_dlyt_1_control.png (`make`, not committed). Figures: `python -m flintmux.verify.biasdc --commit` (cells/<name>/figures.toml).
 
 ## Against the kit (typ, same slew and load)
 
