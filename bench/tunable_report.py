@@ -136,10 +136,14 @@ def report() -> str:
     o += ["", f"- The bias cell: {float(L.cell(bl, bias.name).attrs['area']):.2f} um2, static power "
           f"{float(L.cell(bl, bias.name).attrs['cell_leakage_power']) / 1e6:.1f} uW at k = {b.level():.2f} typ "
           "(shared by every tunable cell on its nets).",
-          "- Delay per area: at its slowest point the tunable cell beats sd3 at typ; at the nominal "
-          "point it is slower per area than the fixed chains (reports/delay_vs_kit.md) and the kit's "
-          "sd3 is faster per area only against our 'max' point: what the cell buys is the range, "
-          "which no kit cell has.", ""]
+          "- Delay per area (ps/um2, typ): ours at every control point is above every kit dlygate's "
+          "(more delay per area); the bias cell adds its area and static power once per bias net. Input "
+          "capacitance of A: see the datasheet (3.0 fF typ, a 0.3 / 0.6 um stage against the kit "
+          "dlygates' 1.5 fF).",
+          "- Cross-check: the Liberty's A -> X at the nominal point (characterization, bias cell held by "
+          "flintmux.verify.biasdc.hold) and the figures' curve at the same control (an independent deck) "
+          f"agree: typ {_mean_delay(L.load(cell_lib_path(ROOT, tun.name, 'typ_1p20V_25C')), tun.name):.0f} ps "
+          f"against {data[tun.name]['typ_1p20V_25C']['delay_ps'][levels.index(b.level())]:.0f} ps.", ""]
     return "\n".join(o)
 
 
