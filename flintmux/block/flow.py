@@ -206,6 +206,7 @@ class Design:
     clock_cell: str                   # master of the matched clock path buffers
     instances: dict[str, str]         # instance -> master
     ties: dict[str, int]              # "inst/pin" -> tied level
+    ctrl_ports: list[str] = field(default_factory=list)   # analog controls of bias cells (issue 16)
 
 
 def design() -> Design:
@@ -355,7 +356,7 @@ def design() -> Design:
     head += [f"  input {p};   // analog control of a bias cell" for p in ctrl_ports]
     head += [f"  wire {w};" for w in sorted(wires)]
     v = "\n".join(head + lines + ["endmodule", ""])
-    return Design(v, chain, side, first, final, cbuf.name if cbuf else KIT_BUF, insts, ties)
+    return Design(v, chain, side, first, final, cbuf.name if cbuf else KIT_BUF, insts, ties, ctrl_ports)
 
 
 def chain_expected(d: Design, ins: dict[str, int]) -> int:
@@ -881,8 +882,10 @@ def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
     nchain = 2 ** len(chain_in)
     tb = TB % dict(
         top=TOP, period=f"{period * 1000:.1f}", chain_settle=f"{CHAIN_SETTLE_NS * 1000:.1f}", words=simdir / "words.txt", nw=nwords, nw1=nwords - 1,
-        side_regs="".join(f"\n  reg {p} = 0;" for p in side),
-        side_conns="".join(f", .{p}({p})" for p in side),
+        # a bias cell's analog control: connected (SDF annotates its interconnect) and held at
+        # 1, the logic stand-in for a DC level; no logic function depends on it
+        side_regs="".join(f"\n  reg {p} = 0;" for p in side) + "".join(f"\n  reg {p} = 1;" for p in d.ctrl_ports),
+        side_conns="".join(f", .{p}({p})" for p in side + d.ctrl_ports),
         side_list="".join(f", {p}" for p in side), nchain=nchain, nchain_bits=len(chain_in) - 1,
         sdf=f'    $sdf_annotate("{sdf}", dut);' if sdf else "")
     (simdir / "tb.v").write_text(tb)
