@@ -24,7 +24,7 @@ from pathlib import Path
 
 from flintmux.views import libread as L
 from flintmux.errors import FlowError
-from flintmux.layout.library import CELLS_DIR, CellSpec, select
+from flintmux.layout.library import CELLS, CELLS_DIR, CellSpec, select
 from flintmux.layout.template import ROOT, load as load_template
 from flintmux.layout.tech import kit_file
 
@@ -59,6 +59,10 @@ def _ps(v: float | None) -> str:
 
 def _fmt_fn(spec: CellSpec) -> list[str]:
     rows = []
+    if not spec.outputs:                 # a bias cell: analog only (issue 16)
+        return [f"Analog: {', '.join(p for p in spec.analog if p not in spec.analog_out)} -> "
+                f"{', '.join(spec.analog_out)} (DC levels; see DC figures). No logic function, "
+                "no timing arc."]
     if spec.sequential:
         q = spec.sequential
         rows.append(f"| {q['clock']} | {spec.outputs[0]} |")
@@ -214,6 +218,10 @@ def render(spec: CellSpec) -> str:
         caps = [L.pin_cap(libs[c], name, p) for c, _ in CORNERS]
         cap = " / ".join(f"{v * 1000:.2f}" for v in caps) + " (in Z)" if all(v is not None for v in caps) else "-"
         lines.append(f"| {p} | {kind} | {cap} |")
+    for p in spec.analog:
+        d = "analog output" if p in spec.analog_out else "analog input"
+        src = f", from {spec.bias.cell}" if spec.bias and spec.bias.cell != name else ""
+        lines.append(f"| {p} | {d} (bias, a routed net of its own, never a rail{src}) | - |")
     lines += ["| VDD, VSS | supply (Metal1 rails, abutting) | - |", ""]
     lines += _limits(spec, libs["typ"])
     site = float(t["row"]["site_width"])
@@ -224,16 +232,20 @@ def render(spec: CellSpec) -> str:
               f"- Drawn by `{spec.make.__module__}.{spec.make.__name__}` with {spec.generator}; "
               f"not with PDKMaster/c4m-flexcell: {_why(spec)}.",
               "- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, "
-              "kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog "
-              "model at typ and slow, Liberty and LEF equal to regenerated.", "",
+              "kit LVS against the hand-written CDL, "
+              + ("Magic-extracted netlist against the Verilog model at typ and slow"
+                 if spec.outputs else "Magic-extracted netlist's DC figures against this datasheet at "
+                 "typ, slow and fast (no logic: the stated DC test)")
+              + ", Liberty and LEF equal to regenerated.", "",
               f"![layout of {name}]({picture_link(spec)})", "",
               f"Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), "
               f"{PX_PER_UM} pixels per um; `make` builds it from the generator into "
               f"{picture_path(spec).relative_to(ROOT)} (not committed).", ""]
-    lines += [f"## Timing ({SLEW_NS * 1000:.0f} ps input slew 20-80 %, {LOAD_PF * 1000:.0f} fF load; "
-              "from the Liberty, post-layout)", "",
-              "| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |",
-              "|---|---|---|---|---|"]
+    if _arcs(libs["typ"], name):
+        lines += [f"## Timing ({SLEW_NS * 1000:.0f} ps input slew 20-80 %, {LOAD_PF * 1000:.0f} fF load; "
+                  "from the Liberty, post-layout)", "",
+                  "| arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |",
+                  "|---|---|---|---|---|"]
     for o, r, tt in _arcs(libs["typ"], name):
         d = {c: (L.delay(libs[c], name, o, r, "cell_rise", SLEW_NS, LOAD_PF, tt),
                  L.delay(libs[c], name, o, r, "cell_fall", SLEW_NS, LOAD_PF, tt)) for c, _ in CORNERS}
@@ -241,7 +253,8 @@ def render(spec: CellSpec) -> str:
               L.delay(libs["typ"], name, o, r, "fall_transition", SLEW_NS, LOAD_PF, tt))
         lines.append(f"| {r} -> {o} | {tt} | {_ps(d['typ'][0])} / {_ps(d['typ'][1])} | "
                      f"{_ps(tr[0])} / {_ps(tr[1])} | {_ps(d['slow'][0])} / {_ps(d['slow'][1])} |")
-    lines.append("")
+    if _arcs(libs["typ"], name):
+        lines.append("")
     checks = [(o, r, tt) for o, r, tt, _ in L.arcs(libs["typ"], name) if tt.startswith(("setup", "hold"))]
     if checks:
         lines += ["| constraint | type | typ rise / fall ps | slow rise / fall ps |", "|---|---|---|---|"]
@@ -252,8 +265,12 @@ def render(spec: CellSpec) -> str:
                          f"{_ps(v['slow'][0])} / {_ps(v['slow'][1])} |")
         lines.append("")
     leak = {c: float(L.cell(libs[c], name).attrs.get("cell_leakage_power", "nan")) for c, _ in CORNERS}
-    lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
-              f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
+    if spec.outputs:
+        lines += ["## Power", "", f"- Leakage (mean over input states): {leak['typ']:.1f} pW typ, "
+                  f"{leak['slow']:.1f} pW slow. Internal energy tables are in the Liberty.", ""]
+    else:                    # a bias cell: its static current is its power (Liberty leakage)
+        lines += ["## Power", "", f"- Static power (Liberty cell_leakage_power) at the nominal control: "
+                  f"{leak['typ'] / 1e6:.1f} uW typ, {leak['slow'] / 1e6:.1f} uW slow.", ""]
     eye = spec.folder / "eye_claim.toml"
     if eye.is_file():
         import tomllib
@@ -266,8 +283,98 @@ def render(spec: CellSpec) -> str:
                   "is worse than the kit's.",
                   "- Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; "
                   "goal figures not met: reports/unmet.toml.", ""]
+    lines += _control_section(spec)
     lines += _kit_section(spec, libs["typ"], w * h)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def tunable_figures() -> dict:
+    """Every biased cell's cells/<name>/figures.toml (written by `python -m flintmux.verify.biasdc
+    --commit`; read here, not through flintmux.verify, a layer beside views), merged:
+    {"levels", "tol_mv", "tol_rel", <cell>: {corner: {...}}}."""
+    import tomllib
+    out: dict = {}
+    for s in CELLS.values():
+        if not s.bias:
+            continue
+        path = s.folder / "figures.toml"
+        if not path.is_file():
+            raise FlowError(f"{path} missing; run python -m flintmux.verify.biasdc --commit")
+        d = tomllib.loads(path.read_text())
+        for k in ("levels", "tol_mv", "tol_rel"):
+            out[k] = d.pop(k)
+        out[s.name] = d
+    return out
+
+
+def _control_section(spec: CellSpec) -> list[str]:
+    """Issue 16: a tunable cell's delay against its control, a bias cell's DC figures, both
+    from cells/<name>/figures.toml (python -m flintmux.verify.biasdc --commit, extracted)."""
+    if not spec.bias:
+        return []
+    data = tunable_figures()
+    b = spec.bias
+    pts = ", ".join(f"{p} = {k:.2f}" for p, k in b.points)
+    levels = data["levels"]
+    cols = [levels.index(k) for _, k in b.points]
+    out = []
+    if b.cell != spec.name:
+        out += [f"## Delay against control ({b.control} / VDD, through {b.cell}; Magic-extracted, 50 ps, "
+                "10 fF, mean of rise and fall, ps)", "",
+                "| corner | " + " | ".join(f"{k:g}" for k in levels) + " |", "|---|" + "---|" * len(levels)]
+        for c, full in CORNERS + (("fast", "fast_1p32V_m40C"),):
+            d = data[spec.name][full]["delay_ps"]
+            out.append(f"| {c} | " + " | ".join(f"{x:.0f}" for x in d) + " |")
+        out += ["", f"- Operating points ({b.control} / VDD): {pts}. The per-corner Liberty is at '{b.nominal}' "
+                f"(the block's STA and the functional check use it); "
+                f"cells/{spec.name}/{spec.name}_<corner>_vctrl_<point>.lib hold the others.",
+                f"- {', '.join(spec.analog)} are held during characterization by {b.cell} (extracted) at the "
+                "point's control, on a supply source of its own. Verilog: parameter DELAY (ns) for a "
+                "simulation without SDF; read it from this table.",
+                f"- Plot: {(PICTURES / (spec.name + '_control.png')).relative_to(ROOT)} (`make`, not committed). "
+                "Figures: `python -m flintmux.verify.biasdc --commit` (cells/<name>/figures.toml).", ""]
+    else:
+        out += [f"## DC figures (Magic-extracted; {b.control} / VDD at the tunable cell's points {pts})", "",
+                "| corner | control | VBN V | VBP V | IDD uA | stage In uA | stage Ip uA |", "|---|---|---|---|---|---|---|"]
+        for c, full in CORNERS + (("fast", "fast_1p32V_m40C"),):
+            r = data[spec.name][full]
+            for (p, k), j in zip(b.points, cols):
+                out.append(f"| {c} | {p} {k:.2f} | {r['vbn'][j]:.3f} | {r['vbp'][j]:.3f} | {r['idd_uA'][j]:.2f} | "
+                           f"{r['in_uA'][j]:.2f} | {r['ip_uA'][j]:.2f} |")
+        out += ["", "- IDD: the cell's supply current; stage In / Ip: the current a starving NMOS / PMOS of "
+                "flintmux_dlyt_1 (0.3 / 0.6 um, L 0.13 um) carries at VBN / VBP with VDD/2 across it. "
+                f"`make check` re-measures every level of figures.toml: voltages within "
+                f"{data['tol_mv']:g} mV, currents within {data['tol_rel'] * 100:g} %.",
+                f"- Static power above: at the nominal point ({b.nominal} {b.level():.2f} x VDD), the bias "
+                "current; one bias cell serves every tunable cell on its nets.", ""]
+    return out
+
+
+def render_control_plot(spec: CellSpec, out: Path | None = None) -> Path | None:
+    """The delay-versus-control curve at three corners (PNG into build/datasheets/)."""
+    if not spec.bias or spec.bias.cell == spec.name:
+        return None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = tunable_figures()
+    out = out or PICTURES / f"{spec.name}_control.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        ax.plot(data["levels"], data[spec.name][c]["delay_ps"], marker="o", ms=3, label=c)
+    for _, k in spec.bias.points:
+        ax.axvline(k, color="grey", lw=0.6, ls=":")
+    ax.set_yscale("log")
+    ax.set_xlabel(f"{spec.bias.control} / VDD")
+    ax.set_ylabel("A -> X delay, ps (10 fF)")
+    ax.set_title(f"{spec.name}: delay against control (extracted)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return out
 
 
 def _limits(spec: CellSpec, lib: L.Group) -> list[str]:
@@ -406,6 +513,8 @@ def main(argv=None) -> int:
     try:
         for spec in select(a.cells):
             p = render_picture(spec) if a.pictures else write(spec, commit=a.commit)
+            if a.pictures and render_control_plot(spec):
+                print(f"[sheet] {spec.name:24s} {PICTURES / (spec.name + '_control.png')}")
             print(f"[sheet] {spec.name:24s} {p}")
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
