@@ -5,7 +5,7 @@
 The kit pad (the template's [slice] io_reference_macro, sg13g2_IOPadOut16mA) is placed
 from the kit's sg13g2_io GDS as it is, at the origin; the column of slices stands beside
 it, one spacing (``GAP_RULE`` beyond the pad's own overhang) to its right, from y = 0 upward, in the order ``ORDER``:
-tap, fill, decap, tie, swing reference, tap. Every second slice is X-mirrored, so each boundary carries one
+tap, driver, fill, decap, tie, swing reference, tap. Every second slice is X-mirrored, so each boundary carries one
 strap shared by the two slices meeting there, the VSS/VDD spines and the VBIAS spine run
 through the whole column, and the fill slice (no ties) sits between tap-carrying slices.
 
@@ -29,7 +29,7 @@ from flintmux.layout.tech import RULES, snap
 from flintmux.layout.template import Slice, slice_canvas
 from flintmux.verify.kit import copy_kit_cell
 
-ORDER = ("flintmux_tapslice_1", "flintmux_fillslice_1", "flintmux_decapslice_1",
+ORDER = ("flintmux_tapslice_1", "flintmux_drvslice_1", "flintmux_fillslice_1", "flintmux_decapslice_1",
          "flintmux_tieslice_1", "flintmux_swingrefslice_1", "flintmux_tapslice_1")
 TOP = "flintmux_padstack"
 COLUMN = "flintmux_padstack_column"
@@ -101,7 +101,11 @@ def column_cdl(out: Path) -> Path:
         if name not in seen:
             seen.append(name)
             parts.append(SLICES[name].cdl.read_text())
-    ports = ["TIE_HI", "TIE_LO", "VBIAS", "VDD", "VSS"]
+    # the column's ports: every slice's signal pins (each slice's are its own), then the
+    # shared bias and supplies
+    sig = list(dict.fromkeys(p for name in ORDER for p in SLICES[name].outputs + SLICES[name].inputs))
+    ports = sig + ["VBIAS", "VDD", "VSS"]
+    kinds = {p: "O" if any(p in SLICES[n].outputs for n in ORDER) else "I" for p in sig}
     inst = []
     for k, name in enumerate(ORDER):
         spec = SLICES[name]
@@ -109,7 +113,8 @@ def column_cdl(out: Path) -> Path:
         inst.append(f"X{k} {' '.join(pins)} {name}")
     parts.append("\n".join([f"* {COLUMN}: assembled by flintmux.block.padstack from the hand CDLs",
                             f".SUBCKT {COLUMN} {' '.join(ports)}",
-                            "*.PININFO TIE_HI:O TIE_LO:O VBIAS:B VDD:B VSS:B", *inst, ".ENDS", ""]))
+                            "*.PININFO " + " ".join(f"{p}:{kinds[p]}" for p in sig) + " VBIAS:B VDD:B VSS:B",
+                            *inst, ".ENDS", ""]))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(parts))
     return out

@@ -19,6 +19,7 @@ from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.generators.dly import dly
 from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
+from flintmux.layout.generators.drvslice import LEGS as DRV_LEGS, drv_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -133,6 +134,16 @@ SLICES: dict[str, CellSpec] = {c.name: c for c in [
              function={"TIE_HI": "1", "TIE_LO": "0"}, kit_peer=("sg13g2_tiehi", "sg13g2_tielo"),
              why=SLICE_GENERATOR_WHY),
 ]}
+
+# --- issue 18: the segmented voltage-mode driver slice (eight SST legs, EN0..EN7, a
+# pre-driver from DIN; sizes from bench/driver_sizing.py). A slice like the others (CLASS
+# BLOCK, no Liberty: see its datasheet); its own checks are tests/test_driver.py.
+SLICES.update({c.name: c for c in [
+    CellSpec("flintmux_drvslice_1", drv_slice, inputs=("DIN",) + tuple(f"EN{k}" for k in range(DRV_LEGS)),
+             outputs=("PAD",), kind="slice", analog=("VBIAS",),
+             function={"PAD": "DIN"}, three_state={"PAD": " & ".join(f"!EN{k}" for k in range(DRV_LEGS))},
+             kit_peer=("sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA"), why=SLICE_GENERATOR_WHY),
+]})
 
 
 def get(name: str) -> CellSpec:

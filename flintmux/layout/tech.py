@@ -88,6 +88,12 @@ def _rules() -> dict[str, float]:
         "pSD.d1": 0.03,                                 # kit pSD.d1: space to N+Activ in NWell
         "pSD.i": _P["sg13g2_lv_pmos"].min_gateimplant_enclosure[0].max(),
         "pSD.j": 0.30,                                  # kit pSD.j: space to NFET gate
+        # kit M1.e (Metal1 wider than 0.3 um) and Mn.e (Metal2..5 wider than 0.39 um): space
+        # of a wide line over a parallel run of more than 1 um (the driver slice's risers
+        # beside the supply spines and its PAD riser)
+        "M1.e": 0.22,
+        "M2.e": 0.24,
+        "M3.e": 0.24,
     }
     return {k: round(float(v), 4) for k, v in r.items()}
 

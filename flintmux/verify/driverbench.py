@@ -1,0 +1,164 @@
+"""Impedance table of the driver slice (issue 18) on its Magic-extracted netlist, in ngspice.
+
+For each corner (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), each direction and each
+thermometer code (legs 0..k-1 enabled, k = 1..8): DIN held at the level that makes the slice
+pull PAD that way (VDD: pulling up, VSS: pulling down), PAD forced by a voltage source at the
+operating point +-DV, and R = 2 DV / |dI|, the slope of the output characteristic there. The
+operating point is the level a matched 50 ohm driver gives into 50 ohm to VDD/2: 3/4 VDD
+pulling up, 1/4 VDD pulling down (OPERATING). ``.option rshunt`` (1 TOhm from every node to
+ground, 1e10 times the resistances measured) gives a floating gate (the planted fault: a
+leg's only EN gate contact removed) a defined level, VSS, so its devices are off rather than
+the matrix singular.
+
+Goals (tests/test_driver.py, the datasheet): each table falls strictly with the number of
+legs, and at every corner one code puts both directions within R_TOL of R_TARGET (the legs'
+enable serves both halves, so one code must do for both).
+
+    python -m flintmux.verify.driverbench            # measure and print
+    python -m flintmux.verify.driverbench --commit   # also write reports/driver_impedance.toml
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from flintmux.conditions import CORNERS
+from flintmux.errors import FlowError
+from flintmux.layout.build import BUILD
+from flintmux.layout.template import ROOT
+from flintmux.verify.slicebench import _head, extracted, ngspice
+
+CELL = "flintmux_drvslice_1"
+WORK = BUILD / "driverbench"
+DV = 0.02                  # V: half the forced PAD step around the operating point
+OPERATING = {"up": 0.75, "down": 0.25}     # PAD / VDD where R is measured
+R_TARGET = 50.0            # ohm: the line's characteristic impedance
+# +-10 %: the output-impedance tolerance of calibrated single-ended drivers (e.g. JEDEC
+# DDR4's RZQ/7 = 34 ohm +-10 % after ZQ calibration); our code step is 1/k of R (k legs),
+# so a 20 % window always holds a code for k >= 5 and the sizing puts the corners there
+R_TOL = 0.10
+RSHUNT = 1e12
+MEASURED = ROOT / "reports" / "driver_impedance.toml"
+COMMAND = "python -m flintmux.verify.driverbench --commit"
+
+
+def extract_gds(gds: Path, workdir: Path, cell: str = CELL) -> tuple[Path, list[str]]:
+    """Magic extraction of a given GDS (e.g. a damaged copy); (netlist, ports)."""
+    from flintmux.verify.funcsim import rewrite_spice, subckt_ports
+    from flintmux.verify.kit import extract
+    net = extract(cell, gds, workdir / "ext" / gds.stem)
+    text, _ = rewrite_spice(net.read_text())
+    out = net.with_suffix(".x.spice")
+    out.write_text(text)
+    return out, subckt_ports(text, cell)
+
+
+def nodes(ports: list[str]) -> dict[str, str]:
+    m = {"PAD": "pad", "DIN": "din", "VDD": "vdd", "VSS": "0", "VBIAS": "vbias"}
+    m.update({p: p.lower() for p in ports if p.startswith("EN")})
+    missing = [p for p in ports if p not in m]
+    if missing:
+        raise FlowError(f"{CELL}: extracted subckt has ports the bench does not know: {missing}")
+    return m
+
+
+def table(spec, corner: str, workdir: Path = WORK, netlist: tuple[Path, list[str]] | None = None,
+          tag: str = "") -> dict[str, list[float]]:
+    """{"up": [R(1 leg) .. R(8 legs)], "down": [...]} in ohm at one corner."""
+    net, ports = netlist or extracted(spec, workdir)
+    vdd = CORNERS[corner]["vdd"]
+    ens = sorted((p for p in ports if p.startswith("EN")), key=lambda p: int(p[2:]))
+    nm = nodes(ports)
+    lines = _head(corner, net) + [f".option rshunt={RSHUNT:g}", f"Vdd vdd 0 {vdd}", "Vdin din 0 0",
+                                  "Rbias vbias 0 1G", f"Vpad pad 0 {vdd / 2}"]
+    lines += [f"V{e.lower()} {e.lower()} 0 0" for e in ens]
+    lines.append(f"X1 {' '.join(nm[p] for p in ports)} {spec.name}")
+    prints = []
+    for way, frac in OPERATING.items():
+        vop = frac * vdd
+        prints.append(f"alter vdin dc={vdd if way == 'up' else 0}")
+        for k in range(1, len(ens) + 1):
+            prints += [f"alter v{e.lower()} dc={vdd if j < k else 0}" for j, e in enumerate(ens)]
+            prints += [f"dc vpad {vop - DV:.6g} {vop + DV:.6g} {2 * DV:.6g}", "let ip = i(vpad)",
+                       f"let r_{way}_{k} = {2 * DV} / abs(ip[1] - ip[0])", f"print r_{way}_{k}"]
+    v = ngspice(f"z_{corner}{tag}", lines, prints, workdir / spec.name)
+    return {way: [v[f"r_{way}_{k}"] for k in range(1, len(ens) + 1)] for way in OPERATING}
+
+
+def problems(tables: dict[str, dict[str, list[float]]]) -> list[str]:
+    """What is wrong with a set of tables {corner: {way: [R..]}}: a step that does not fall,
+    a corner with no code within R_TOL of R_TARGET in both directions."""
+    bad = []
+    for corner, t in tables.items():
+        for way, rs in t.items():
+            for k in range(1, len(rs)):
+                if not rs[k] < rs[k - 1]:
+                    bad.append(f"{corner} pulling {way}: {k + 1} legs {rs[k]:.1f} ohm, not below "
+                               f"{k} legs {rs[k - 1]:.1f} ohm (leg {k} adds nothing)")
+        if best_code(t) is None:
+            bad.append(f"{corner}: no code puts both directions within {R_TOL:.0%} of {R_TARGET:g} ohm "
+                       f"(up {', '.join(f'{r:.1f}' for r in t['up'])}; down {', '.join(f'{r:.1f}' for r in t['down'])})")
+    return bad
+
+
+def best_code(t: dict[str, list[float]]) -> int | None:
+    """Number of legs whose worse direction is nearest R_TARGET, if within R_TOL; else None."""
+    errs = [(max(abs(t[w][k] / R_TARGET - 1) for w in t), k + 1) for k in range(len(t["up"]))]
+    e, k = min(errs)
+    return k if e <= R_TOL else None
+
+
+def measure(spec, workdir: Path = WORK) -> dict[str, dict[str, list[float]]]:
+    return {c: table(spec, c, workdir) for c in CORNERS}
+
+
+def toml_text(tables: dict[str, dict[str, list[float]]]) -> str:
+    out = ["# Driver slice impedance tables, measured by `python -m flintmux.verify.driverbench --commit`",
+           f"# on the Magic-extracted netlist of {CELL}; the datasheet quotes them.", "",
+           f'command = "{COMMAND}"',
+           f'method = "R = dV/dI for PAD forced at the operating point +-{DV * 1e3:g} mV (3/4 VDD pulling up, '
+           f'1/4 VDD pulling down), codes = legs 0..k-1 enabled"',
+           f"target_ohm = {R_TARGET:g}", f"tolerance = {R_TOL:g}", ""]
+    for corner, t in tables.items():
+        out.append(f"[{corner}]")
+        out.append(f"code = {best_code(t) or 0}")
+        for way in OPERATING:
+            out.append(f"{way} = [" + ", ".join(f"{r:.4g}" for r in t[way]) + "]")
+        out.append("")
+    return "\n".join(out)
+
+
+def committed(path: Path = MEASURED) -> dict[str, dict[str, list[float]]]:
+    if not path.is_file():
+        return {}
+    d = tomllib.loads(path.read_text())
+    return {c: {w: d[c][w] for w in OPERATING} for c in CORNERS if c in d}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m flintmux.verify.driverbench", description=__doc__.splitlines()[0])
+    ap.add_argument("--commit", action="store_true", help=f"write {MEASURED.relative_to(ROOT)}")
+    a = ap.parse_args(argv)
+    try:
+        from flintmux.layout.library import get
+        t = measure(get(CELL))
+    except (FlowError, ValueError) as exc:
+        print(f"flintmux: error: {exc}", file=sys.stderr)
+        return 2
+    for c, tt in t.items():
+        for w in OPERATING:
+            print(f"[z] {c:16s} {w:4s} " + " ".join(f"{r:7.1f}" for r in tt[w]))
+        print(f"[z] {c:16s} code {best_code(tt)}")
+    bad = problems(t)
+    for b in bad:
+        print(f"[z] FAIL {b}")
+    if a.commit:
+        MEASURED.write_text(toml_text(t))
+        print(f"[z] wrote {MEASURED}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
