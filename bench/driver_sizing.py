@@ -44,7 +44,7 @@ LEGS = 8
 DV = 0.02                     # V: half the forced PAD sweep around the operating point
 R_TARGET = 50.0               # ohm
 FINGERS = 10                  # fingers per device (the drawn leg: flintmux.layout.generators.drvslice)
-HNS = (1.45, 1.55, 1.65)     # um per NMOS finger (both devices of the pull-down stack)
+HNS = (1.3, 1.42, 1.55)     # um per NMOS finger (both devices of the pull-down stack)
 HPS = (2.9, 3.1, 3.3)    # um per PMOS finger
 PAD_CAP_F = 34e-15            # bond pad metal (see flintmux.verify.driverbench.PAD_CAP_F)
 OUT = BUILD / "bench" / "driver_sizing"
@@ -78,6 +78,12 @@ def legs_r(wn: float, wp: float, corner: str, legs: int = LEGS) -> dict[str, flo
         v = ngspice(f"r_{mode}_{wn}_{wp}_{corner}", lines, prints, OUT)
         out[mode] = 2 * DV / abs(v["i2"] - v["i1"])
     return out
+
+
+def code_of(p: dict[str, float], target: float = R_TARGET, tol: float = 0.10) -> str:
+    """Legs k whose R8 x 8 / k is within ``tol`` of ``target`` in both directions, as text."""
+    ok = [k for k in range(1, LEGS + 1) if all(abs(p[w] * LEGS / k / target - 1) <= tol for w in ("pd", "pu"))]
+    return ", ".join(map(str, ok)) or "-"
 
 
 def chain_lines(chain: list[tuple[float, float]], din: str, dn: str) -> list[str]:
@@ -116,7 +122,7 @@ def predriver(chain: list[tuple[float, float]], wn: float, wp: float, corner: st
               "let tdn = (d2 - d1) * 1e12", "let tdel = (tpr - tin) * 1e12",
               f"let cin = abs(qin) / {vdd} * 1e15",
               "print trise", "print tfall", "print tdn", "print tdel", "print cin"]
-    tag = "_".join(f"{a:g}x{b:g}" for a, b in chain)
+    tag = "_".join(f"{c[0] * c[1]:g}" for c in chain)
     v = ngspice(f"pre_{tag}_{wn}_{wp}_{corner}", lines, prints, OUT)
     return dict(trise=v["trise"], tfall=v["tfall"], tdn=v["tdn"], tdel=v["tdel"], cin=v["cin"])
 
@@ -143,13 +149,19 @@ def main(argv=None) -> int:
             "(pull-up), all eight legs on, ideal gate levels.", "",
             f"Chosen (flintmux.layout.generators.drvslice.DRIVER): {DRIVER['fingers']} fingers per device of "
             f"{DRIVER['hn']:g} um (NMOS) and {DRIVER['hp']:g} um (PMOS).", "",
-            "| NMOS finger um | PMOS finger um | " + " | ".join(f"{k.split('_')[0]} R8 down / up ohm" for k in corners) + " |",
-            "|---|---|" + "---|" * len(corners)]
+            "The code columns: legs k (1..8) whose R8 x 8 / k is within 10 % of 50 ohm in BOTH directions "
+            "(a leg's enable serves both halves), '-' if none: the chosen sizes are the ones with a code "
+            "at every corner and the most margin; 50 ohm with all eight legs at typ would leave no code "
+            "at slow (slow/typ ~1.6-1.7).", "",
+            "| NMOS finger um | PMOS finger um | " + " | ".join(f"{k.split('_')[0]} R8 down / up ohm" for k in corners)
+            + " | " + " | ".join(f"{k.split('_')[0]} code" for k in corners) + " |",
+            "|---|---|" + "---|" * (2 * len(corners))]
     for wn in HNS:
         for wp in HPS:
             pts = [legs_r(wn, wp, k) for k in corners]
             mark = " (chosen)" if (wn, wp) == (DRIVER["hn"], DRIVER["hp"]) else ""
-            rows.append(f"| {wn:g} | {wp:g}{mark} | " + " | ".join(f"{p['pd']:.1f} / {p['pu']:.1f}" for p in pts) + " |")
+            rows.append(f"| {wn:g} | {wp:g}{mark} | " + " | ".join(f"{p['pd']:.1f} / {p['pu']:.1f}" for p in pts)
+                        + " | " + " | ".join(code_of(p) for p in pts) + " |")
             print(rows[-1], flush=True)
     if not a.legs_only:
         rows += ["", "## Pre-driver", "",
@@ -166,7 +178,14 @@ def main(argv=None) -> int:
                 rows.append(f"| {name}{mark} | {k} | {p['trise']:.1f} | {p['tfall']:.1f} | {p['tdn']:.1f} | "
                             f"{p['tdel']:.1f} | {p['cin']:.2f} |")
                 print(rows[-1], flush=True)
-    rows.append("")
+        rows += ["", "Chosen 1.5-6-24: DIN about 10 fF (a flintmux_sermux_2 drives 40 fF in the eye bench's "
+                 "heavy load) and DN edges about 76 ps typ; 2-8-32 buys ~14 ps on DN for a third more input "
+                 "capacitance and pre-driver energy, and DN is not what limits the pad (the pad's own "
+                 "capacitance into 25 ohm and the serialiser are: reports/driver.md)."]
+    rows += ["", "Schematic vs extracted: the impedance table of the drawn slice "
+             "(reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's "
+             "eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and "
+             "Magic extracts capacitance only, so only the transient figures (reports/driver.md) move.", ""]
     a.report.write_text("\n".join(rows))
     return 0
 
