@@ -41,7 +41,7 @@ def test_impedance_table_committed(fresh):
     old = DB.committed()
     assert set(old) == set(CORNERS), f"{DB.MEASURED}: corners {sorted(old)}; run {DB.COMMAND}"
     for c in CORNERS:
-        for w in DB.OPERATING:
+        for w in fresh[c]:
             for k, (a, b) in enumerate(zip(fresh[c][w], old[c][w])):
                 assert abs(a - b) <= 0.01 * max(a, b), \
                     f"{c} {w} {k + 1} legs: measured {a:.4g}, committed {b:.4g}; run {DB.COMMAND}"

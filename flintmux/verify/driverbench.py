@@ -2,10 +2,21 @@
 
 For each corner (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), each direction and each
 thermometer code (legs 0..k-1 enabled, k = 1..8): DIN held at the level that makes the slice
-pull PAD that way (VDD: pulling up, VSS: pulling down), PAD forced by a voltage source at the
-operating point +-DV, and R = 2 DV / |dI|, the slope of the output characteristic there. The
-operating point is the level a matched 50 ohm driver gives into 50 ohm to VDD/2: 3/4 VDD
-pulling up, 1/4 VDD pulling down (OPERATING). ``.option rshunt`` (1 TOhm from every node to
+pull PAD that way (VDD: pulling up, VSS: pulling down), PAD forced by a voltage source +-DV
+around a point, and R = 2 DV / |dI|, the slope of the output characteristic there (the
+resistance a reflection from the line sees). Two points per code:
+
+* the nominal level (the table the check reads): 3/4 VDD pulling up, 1/4 VDD pulling down,
+  the levels of a matched link (50 ohm source into 50 ohm to VDD/2), the same point for
+  every code and corner, as drive-strength specifications fix their measuring points;
+* the code's own operating point: PAD's level with that code driving R_LOAD to VDD/2 (an
+  operating point, then the load switched out and PAD forced there). Listed beside the
+  nominal table, with the level itself. MOS-only legs are far from linear: fewer legs sit
+  further from the rail, where the stack's slope resistance climbs (velocity saturation),
+  so this table spreads much wider than 1/k and its steps are too coarse to land within
+  R_TOL of 50 ohm (reports/unmet.toml); series rppd per leg is the cure (not drawn yet).
+
+``.option rshunt`` (1 TOhm from every node to
 ground, 1e10 times the resistances measured) gives a floating gate (the planted fault: a
 leg's only EN gate contact removed) a defined level, VSS, so its devices are off rather than
 the matrix singular.
@@ -33,7 +44,10 @@ from flintmux.verify.slicebench import _head, extracted, ngspice
 CELL = "flintmux_drvslice_1"
 WORK = BUILD / "driverbench"
 DV = 0.02                  # V: half the forced PAD step around the operating point
-OPERATING = {"up": 0.75, "down": 0.25}     # PAD / VDD where R is measured
+STEP_FRAC = 0.999
+OPERATING = {"up": 1, "down": 0}      # the directions, and DIN's level (x VDD) for each
+NOMINAL = {"up": 0.75, "down": 0.25}   # the nominal point (x VDD) the check's table is measured at
+R_LOAD = 50.0              # ohm to VDD/2: the termination that sets the operating point
 R_TARGET = 50.0            # ohm: the line's characteristic impedance
 # +-10 %: the output-impedance tolerance of calibrated single-ended drivers (e.g. JEDEC
 # DDR4's RZQ/7 = 34 ohm +-10 % after ZQ calibration); our code step is 1/k of R (k legs),
@@ -66,25 +80,43 @@ def nodes(ports: list[str]) -> dict[str, str]:
 
 def table(spec, corner: str, workdir: Path = WORK, netlist: tuple[Path, list[str]] | None = None,
           tag: str = "") -> dict[str, list[float]]:
-    """{"up": [R(1 leg) .. R(8 legs)], "down": [...]} in ohm at one corner."""
+    """{"up": [R(1 leg) .. R(8 legs)], "down": [...]} in ohm at the nominal points; "up_op",
+    "down_op" at each code's own operating point, whose levels (V) are "v_up", "v_down"."""
     net, ports = netlist or extracted(spec, workdir)
     vdd = CORNERS[corner]["vdd"]
     ens = sorted((p for p in ports if p.startswith("EN")), key=lambda p: int(p[2:]))
     nm = nodes(ports)
+    # the forcing source hangs off PAD through Rsw, switched between 1 TOhm (open: the
+    # operating point into the load Rt) and 1 mOhm (forcing, with Rt opened)
     lines = _head(corner, net) + [f".option rshunt={RSHUNT:g}", f"Vdd vdd 0 {vdd}", "Vdin din 0 0",
-                                  "Rbias vbias 0 1G", f"Vpad pad 0 {vdd / 2}"]
+                                  "Rbias vbias 0 1G", f"Vpad pf 0 {vdd / 2}", f"Rsw pad pf {RSHUNT:g}",
+                                  f"Vmid mid 0 {vdd / 2}", f"Rt pad mid {R_LOAD:g}"]
     lines += [f"V{e.lower()} {e.lower()} 0 0" for e in ens]
     lines.append(f"X1 {' '.join(nm[p] for p in ports)} {spec.name}")
     prints = []
-    for way, frac in OPERATING.items():
-        vop = frac * vdd
-        prints.append(f"alter vdin dc={vdd if way == 'up' else 0}")
+    for way, din in OPERATING.items():
+        prints.append(f"alter vdin dc={din * vdd}")
         for k in range(1, len(ens) + 1):
             prints += [f"alter v{e.lower()} dc={vdd if j < k else 0}" for j, e in enumerate(ens)]
-            prints += [f"dc vpad {vop - DV:.6g} {vop + DV:.6g} {2 * DV:.6g}", "let ip = i(vpad)",
-                       f"let r_{way}_{k} = {2 * DV} / abs(ip[1] - ip[0])", f"print r_{way}_{k}"]
+            # the operating point's sweep ends go into shell variables (vectors belong to the
+            # plot that made them, and each dc makes a new one)
+            prints += [f"alter rsw = {RSHUNT:g}", f"alter rt = {R_LOAD:g}", "op",
+                       f"let v_{way}_{k} = v(pad)", f"print v_{way}_{k}",
+                       f"let va = v(pad) - {DV}", f"let vb = v(pad) + {DV}", "set opa = $&va", "set opb = $&vb",
+                       "alter rsw = 1e-3", f"alter rt = {RSHUNT:g}"]
+            # three points each (a step a hair under DV, so rounding cannot drop the last)
+            nom = NOMINAL[way] * vdd
+            for tab, a_, b_ in ((way, f"{nom - DV:.6g}", f"{nom + DV:.6g}"), (f"{way}_op", "$opa", "$opb")):
+                prints += [f"dc vpad {a_} {b_} {DV * STEP_FRAC:.6g}", "let ip = i(vpad)",
+                           f"let r_{tab}_{k} = {2 * DV * STEP_FRAC:.6g} / abs(ip[2] - ip[0])", f"print r_{tab}_{k}"]
     v = ngspice(f"z_{corner}{tag}", lines, prints, workdir / spec.name)
-    return {way: [v[f"r_{way}_{k}"] for k in range(1, len(ens) + 1)] for way in OPERATING}
+    ks = range(1, len(ens) + 1)
+    out = {}
+    for way in OPERATING:
+        out[way] = [v[f"r_{way}_{k}"] for k in ks]
+        out[f"{way}_op"] = [v[f"r_{way}_op_{k}"] for k in ks]
+        out[f"v_{way}"] = [v[f"v_{way}_{k}"] for k in ks]
+    return out
 
 
 def problems(tables: dict[str, dict[str, list[float]]]) -> list[str]:
@@ -92,7 +124,8 @@ def problems(tables: dict[str, dict[str, list[float]]]) -> list[str]:
     a corner with no code within R_TOL of R_TARGET in both directions."""
     bad = []
     for corner, t in tables.items():
-        for way, rs in t.items():
+        for way in OPERATING:
+            rs = t[way]
             for k in range(1, len(rs)):
                 if not rs[k] < rs[k - 1]:
                     bad.append(f"{corner} pulling {way}: {k + 1} legs {rs[k]:.1f} ohm, not below "
@@ -105,7 +138,7 @@ def problems(tables: dict[str, dict[str, list[float]]]) -> list[str]:
 
 def best_code(t: dict[str, list[float]]) -> int | None:
     """Number of legs whose worse direction is nearest R_TARGET, if within R_TOL; else None."""
-    errs = [(max(abs(t[w][k] / R_TARGET - 1) for w in t), k + 1) for k in range(len(t["up"]))]
+    errs = [(max(abs(t[w][k] / R_TARGET - 1) for w in OPERATING), k + 1) for k in range(len(t["up"]))]
     e, k = min(errs)
     return k if e <= R_TOL else None
 
@@ -118,14 +151,17 @@ def toml_text(tables: dict[str, dict[str, list[float]]]) -> str:
     out = ["# Driver slice impedance tables, measured by `python -m flintmux.verify.driverbench --commit`",
            f"# on the Magic-extracted netlist of {CELL}; the datasheet quotes them.", "",
            f'command = "{COMMAND}"',
-           f'method = "R = dV/dI for PAD forced at the operating point +-{DV * 1e3:g} mV (3/4 VDD pulling up, '
-           f'1/4 VDD pulling down), codes = legs 0..k-1 enabled"',
+           f'method = "R = dV/dI for PAD forced +-{DV * 1e3:g} mV around 3/4 VDD (pulling up) and 1/4 VDD (pulling '
+           f'down): up, down; around the code\'s own level into {R_LOAD:g} ohm to VDD/2 (v_up, v_down): up_op, '
+           f'down_op; codes = legs 0..k-1 enabled"',
            f"target_ohm = {R_TARGET:g}", f"tolerance = {R_TOL:g}", ""]
     for corner, t in tables.items():
         out.append(f"[{corner}]")
         out.append(f"code = {best_code(t) or 0}")
         for way in OPERATING:
             out.append(f"{way} = [" + ", ".join(f"{r:.4g}" for r in t[way]) + "]")
+        for key in [f"{w}_op" for w in OPERATING] + [f"v_{w}" for w in OPERATING]:
+            out.append(f"{key} = [" + ", ".join(f"{r:.4g}" for r in t[key]) + "]")
         out.append("")
     return "\n".join(out)
 
@@ -134,7 +170,8 @@ def committed(path: Path = MEASURED) -> dict[str, dict[str, list[float]]]:
     if not path.is_file():
         return {}
     d = tomllib.loads(path.read_text())
-    return {c: {w: d[c][w] for w in OPERATING} for c in CORNERS if c in d}
+    keys = list(OPERATING) + [f"{x}_op" for x in OPERATING] + [f"v_{x}" for x in OPERATING]
+    return {c: {w: d[c][w] for w in keys} for c in CORNERS if c in d}
 
 
 def main(argv=None) -> int:
@@ -148,8 +185,8 @@ def main(argv=None) -> int:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2
     for c, tt in t.items():
-        for w in OPERATING:
-            print(f"[z] {c:16s} {w:4s} " + " ".join(f"{r:7.1f}" for r in tt[w]))
+        for w in list(OPERATING) + [f"{x}_op" for x in OPERATING] + [f"v_{x}" for x in OPERATING]:
+            print(f"[z] {c:16s} {w:7s} " + " ".join(f"{r:7.3g}" for r in tt[w]))
         print(f"[z] {c:16s} code {best_code(tt)}")
     bad = problems(t)
     for b in bad:

@@ -298,8 +298,35 @@ def _dly_cap(cell: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
     return measure
 
 
+# issue 18: the driver slice's impedance at each code's own operating point (the slope where
+# PAD sits with that code into 50 ohm to VDD/2; reports/driver_impedance.toml): one code per
+# corner within the tolerance of 50 ohm in both directions. Measured: the best code's worse
+# direction, per corner.
+DRV_Z_CMD = "python -m flintmux.verify.driverbench --commit (reports/driver_impedance.toml)"
+
+
+def _drv_z_op() -> tuple[bool, str, tuple[str, ...]]:
+    from flintmux.verify import driverbench as DB
+    t = DB.committed()
+    if not t:
+        raise FlowError(f"{DB.MEASURED} missing; run {DRV_Z_CMD}")
+    parts, keys, ok = [], [], True
+    for corner, tt in t.items():
+        errs = [(max(abs(tt[f"{w}_op"][k] / DB.R_TARGET - 1) for w in DB.OPERATING), k + 1)
+                for k in range(len(tt["up_op"]))]
+        e, k = min(errs)
+        ok &= e <= DB.R_TOL
+        keys.append(f"{e * 100:.0f}")
+        parts.append(f"{corner.split('_')[0]} {e * 100:.0f} % ({k} legs)")
+    return ok, "best code off by " + ", ".join(parts), tuple(keys)
+
+
 def _goals() -> list[Goal]:
     g = []
+    g.append(Goal("flintmux_drvslice_1 output impedance at its own operating point",
+                  r"^flintmux_drvslice_1 output impedance at its own operating point",
+                  "one code per corner within 10 % of 50 ohm, both directions (slope at the level into "
+                  "50 ohm to VDD/2)", DRV_Z_CMD, "issue 18", _drv_z_op))
     for cell in ("flintmux_sermux_1", "flintmux_sermux_2"):
         for corner in ("typ", "slow"):
             g.append(Goal(f"{cell} max serial rate at {corner}", rf"^{cell} max serial rate at {corner}$",

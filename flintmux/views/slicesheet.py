@@ -40,9 +40,10 @@ DESCRIPTION = {
            "L 0.13 um, about 235 ohm per leg at typ in each direction. The legs are sized so "
            "that all eight reach 50 ohm at the slow corner (slow / typ resistance ~1.6-1.7, fast "
            "/ typ ~0.63), so one thermometer code reaches 50 ohm at every corner; at typ that is "
-           "five legs, not eight (eight legs at typ: ~29 ohm). Output swing into 50 ohm to VDD/2 "
-           "at the matched code: VDD/4 to 3 VDD/4 (0.3 to 0.9 V at typ); the termination's "
-           "mid-rail can be the swing reference (VBIAS, flintmux_swingrefslice_1). Sizing: "
+           "five legs, not eight (eight legs at typ: ~29 ohm). Output levels into 50 ohm to VDD/2: "
+           "the second table below (typ, five legs: 0.19 V and 0.97 V, wider than a linear 50 ohm "
+           "source's VDD/4 .. 3 VDD/4, as the legs' chord resistance is below their slope); the "
+           "termination's mid-rail can be the swing reference (VBIAS, flintmux_swingrefslice_1). Sizing: "
            "bench/driver_sizing.py (reports/driver_sizing.md); DIN's capacitance ~10 fF, within "
            "a flintmux_sermux_2's reach.",
     "decap": "Decap slice: MOS capacitance between VDD and VSS, NMOS (gate VDD) over the substrate "
@@ -137,17 +138,28 @@ def impedance_section(path: Path = IMPEDANCE) -> list[str]:
     d = tomllib.loads(path.read_text())
     corners = [k for k, v in d.items() if isinstance(v, dict)]
     n = len(d[corners[0]]["up"])
+    head = ["| corner | direction | " + " | ".join(f"{k} leg{'s' if k > 1 else ''}" for k in range(1, n + 1)),
+            "|---|---|" + "---|" * n]
     L = ["", "## Output impedance (ngspice on the Magic-extracted netlist)", "",
          f"Command: `{d['command']}`. {d['method']}. Target {d['target_ohm']:g} ohm "
-         f"+-{d['tolerance']:.0%} (one code for both directions: a leg's enable serves both).", "",
-         "| corner | direction | " + " | ".join(f"{k} leg{'s' if k > 1 else ''}" for k in range(1, n + 1))
-         + " | code (legs on) |", "|---|---|" + "---|" * (n + 1)]
+         f"+-{d['tolerance']:.0%}, one code for both directions (a leg's enable serves both).", "",
+         "At the nominal levels (3/4 VDD pulling up, 1/4 VDD pulling down; the check's table), ohm:", "",
+         head[0] + " | code (legs on) |", head[1] + "---|"]
     for c in corners:
         for way in ("up", "down"):
             L.append(f"| {c} | pulling {way} | " + " | ".join(f"{r:.1f}" for r in d[c][way])
                      + f" | {d[c]['code'] if way == 'up' else ''} |")
     L += ["", "Codes: thermometer, EN0..EN<k-1> = 1, the rest 0; the code column is the number "
-          "of legs whose worse direction is nearest the target."]
+          "of legs whose worse direction is nearest the target.", "",
+          "At each code's own operating point into 50 ohm to VDD/2 (PAD level V / slope ohm). The "
+          "MOS-only legs are far from linear: with few legs PAD sits further from the rail, where "
+          "the stacks' slope resistance climbs, so these steps are much coarser than 1/k and no "
+          "code lands within the tolerance here (reports/unmet.toml; series rppd per leg is the "
+          "cure):", "", head[0] + " |", head[1]]
+    for c in corners:
+        for way in ("up", "down"):
+            L.append(f"| {c} | pulling {way} | " + " | ".join(
+                f"{v:.3f} / {r:.0f}" for v, r in zip(d[c][f"v_{way}"], d[c][f"{way}_op"])) + " |")
     return L
 
 
