@@ -19,6 +19,7 @@ from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.generators.dly import dly
 from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
+from flintmux.layout.generators.termslice import term_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -132,6 +133,11 @@ SLICES: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("flintmux_tieslice_1", tie_slice, outputs=("TIE_HI", "TIE_LO"), kind="slice", analog=("VBIAS",),
              function={"TIE_HI": "1", "TIE_LO": "0"}, kit_peer=("sg13g2_tiehi", "sg13g2_tielo"),
              why=SLICE_GENERATOR_WHY),
+    # --- termination slice (issue 19): split rppd termination with a 4-bit trim per half;
+    # PAD is INOUT USE ANALOG (a resistor node: no gate, no diffusion), like the bias track ---
+    CellSpec("flintmux_termslice_1", term_slice,
+             inputs=("PD_EN", "PD0", "PD1", "PD2", "PD3", "PU_EN_B", "PU_B0", "PU_B1", "PU_B2", "PU_B3"),
+             kind="slice", analog=("PAD", "VBIAS"), why=SLICE_GENERATOR_WHY),
 ]}
 
 

@@ -29,6 +29,7 @@ LAYERS.update({
     "Metal3.text": (30, 25),
     "Metal4.text": (50, 25),
     "prBoundary": (189, 4),    # kit cells carry their boundary on 189/4 (c4m uses 189/0)
+    "PolyRes": (128, 0),       # kit rppd body marker (LVS: polyres_drw; the kit's rppd PCell draws it)
 })
 
 
@@ -88,6 +89,15 @@ def _rules() -> dict[str, float]:
         "pSD.d1": 0.03,                                 # kit pSD.d1: space to N+Activ in NWell
         "pSD.i": _P["sg13g2_lv_pmos"].min_gateimplant_enclosure[0].max(),
         "pSD.j": 0.30,                                  # kit pSD.j: space to NFET gate
+        # rppd (issue 19: termination slice), from c4m's Rppd resistor primitive
+        "Rppd.a": _P["Rppd"].min_width,                 # body width
+        "Rppd.e": _P["Rppd"].min_length,                # body (SalBlock) length
+        "Rppd.c": _P["Rppd"].min_contact_space,         # SalBlock to Cont, min AND max (kit Rppd.c)
+        "Sal.c": _P["Rppd"].min_indicator_extension[0],  # SalBlock over the body's sides
+        "Rppd.b": _P["Rppd"].min_implant_enclosure[0].max(),   # pSD enclosure of the poly
+        "Rppd.d": _P["Rppd"].min_implant_enclosure[1].max(),   # EXTBlock enclosure of the poly
+        "Sal.a": _P["SalBlock"].min_width,
+        "Sal.b": _P["SalBlock"].min_space,
     }
     return {k: round(float(v), 4) for k, v in r.items()}
 

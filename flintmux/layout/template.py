@@ -97,3 +97,29 @@ def slice_canvas(path: Path = TEMPLATE, io_lef: Path | None = None) -> Slice:
                  ref_length=float(s["ref_length"]), ref_nwidth=float(s["ref_nwidth"]),
                  ref_pwidth=float(s["ref_pwidth"]),
                  io_lef=lef, io_reference_macro=s["io_reference_macro"])
+
+
+@dataclass(frozen=True)
+class Term:
+    """Termination slice numbers (issue 19): template [term]."""
+    r_nominal: float
+    bits: int
+    unit_width: float
+    unit_length: float
+    unit_space: float
+    base_width: float
+    base_length: float
+    base_units: int
+    nfinger: float
+    pfinger: float
+    pad_width: float
+    bar_height: float
+
+
+@lru_cache(maxsize=None)
+def term(path: Path = TEMPLATE) -> Term:
+    t = load(path).get("term", {})
+    missing = [k for k in Term.__dataclass_fields__ if k not in t]
+    if missing:
+        raise FlowError(f"{path}: [term] lacks {', '.join(missing)}")
+    return Term(**{k: (int if f.type == "int" else float)(t[k]) for k, f in Term.__dataclass_fields__.items()})
