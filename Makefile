@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 TOOLS   := ngspice magic netgen iverilog verilator openroad sta klayout
 PYBASE  ?= python3.11
 
-.PHONY: all setup tools check test build views views-liberty drc lvs sim block char release unmet clean
+.PHONY: all setup tools check test build views views-liberty drc lvs sim block char mc release unmet clean
 
 all: build
 
@@ -58,6 +58,16 @@ block: setup
 # Liberty from our own ngspice runs into build/views/ (cells/<name>/<name>_<corner>.lib, lib/flintmux_<corner>.lib)
 char: setup
 	@$(PY) -m flintmux.char
+
+# Monte Carlo of the delay chains' and muxes' arcs (issue 16, phase 2) into reports/mc.toml and
+# reports/mc.md (one ngspice process per cell and corner; ~1.5 h on one core). Any cell of the
+# cell list: make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" (merges into the reports)
+MC_CELLS ?= flintmux_dly2_1 flintmux_dly4_1 flintmux_dly8_1 flintmux_mux2tg_1 flintmux_mux2tg_2 \
+            flintmux_mux2tg_4 flintmux_mux2ti_1 flintmux_mux2ti_2 flintmux_mux2ti_4 \
+            flintmux_sermux_1 flintmux_sermux_2
+MC_ARGS  ?= --samples 300 --slow-samples 200 --seed 16
+mc: setup
+	@$(PY) -m flintmux.char.mc --commit $(MC_ARGS) $(MC_CELLS)
 
 # a versioned bundle (LEF, Liberty, Verilog, CDL, GDS, datasheets) in build/release/; refused
 # with one line while reports/unmet.toml lists a figure not met

@@ -375,9 +375,12 @@ def subckt_ports(text: str, cell: str) -> list[str]:
 class Characterizer:
     """The sweep of one cell at one corner inside one ngspice process."""
 
-    def __init__(self, spec, netlist: Path, corner: str, workdir: Path):
+    def __init__(self, spec, netlist: Path, corner: str, workdir: Path, models: list[str] | None = None):
+        """`models`: the deck's model lines in place of the corner's kit section (the Monte
+        Carlo bench, flintmux.char.mc, passes the kit's statistical sections here)."""
         from flintmux.verify.funcsim import rewrite_spice
         self.spec, self.corner = spec, corner
+        self.models = models
         self.c = CORNERS[corner]
         self.vdd = float(self.c["vdd"])
         self.workdir = workdir
@@ -421,7 +424,7 @@ class Characterizer:
             else:
                 conn.append("0")
         lines = [f"* flintmux.char {s.name} {self.corner}",
-                 f".lib '{ngd / 'models/cornerMOSlv.lib'}' {c['lib']}",
+                 *(self.models or [f".lib '{ngd / 'models/cornerMOSlv.lib'}' {c['lib']}"]),
                  ".include 'dut.spice'",
                  f".temp {c['temp']:g}",
                  f".option noacct {SIM_OPTIONS}".rstrip(),
@@ -1084,11 +1087,13 @@ def char_root() -> Path:
     return BUILD / "char"
 
 
-def prepare(spec) -> Path:
-    """Rebuild the GDS and extract it with Magic into build/char/<cell>/ (own folder: no races)."""
+def prepare(spec, root: Path | None = None) -> Path:
+    """Rebuild the GDS and extract it with Magic into <root>/<cell>/ (default build/char/: own
+    folder per cell, no races; another bench passes its own root so it never races the
+    characterization that make check runs in the background)."""
     from flintmux.layout.build import build_cell
     from flintmux.verify.kit import extract
-    d = char_root() / spec.name
+    d = (root or char_root()) / spec.name
     gds = build_cell(spec, d / "gds")
     return extract(spec.name, gds, d / "ext")
 

@@ -3,8 +3,9 @@
 the description from the Verilog model's cell_description, the device count from
 the hand-written CDL, function and pins from the CellSpec, size from the LEF, every
 timing and power figure from our Liberty (typ and slow), the comparison from the
-kit's Liberty at the same slew and load, and a layout picture rendered by KLayout
-from the cell's GDS. Nothing here is typed by hand, so a datasheet can never
+kit's Liberty at the same slew and load, the Monte Carlo spread from the bench's data
+file (reports/mc.toml, `make mc`), and a layout picture rendered by KLayout from the
+cell's GDS. Nothing here is typed by hand, so a datasheet can never
 disagree with the views it describes.
 
     python -m flintmux.views.datasheet [CELL ...]            # writes build/views/cells/<name>/datasheet.md
@@ -266,8 +267,46 @@ def render(spec: CellSpec) -> str:
                   "is worse than the kit's.",
                   "- Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; "
                   "goal figures not met: reports/unmet.toml.", ""]
+    lines += _mc_section(spec)
     lines += _kit_section(spec, libs["typ"], w * h)
     return "\n".join(lines).rstrip() + "\n"
+
+
+MC_DATA = ROOT / "reports" / "mc.toml"     # written by the Monte Carlo bench (make mc)
+
+
+def _mc_section(spec: CellSpec) -> list[str]:
+    """Mean, sigma and 3-sigma per arc (rise / fall) from the Monte Carlo bench's data file, if
+    it has the cell. Compact (a mux page is near its one-page limit): the table follows the
+    heading, which carries the sample counts, seed and point."""
+    import tomllib
+    if not MC_DATA.is_file():
+        return []
+    rows = [r for r in tomllib.loads(MC_DATA.read_text()).get("arc", []) if r["cell"] == spec.name]
+    if not rows:
+        return []
+    by = {(r["arc"], r["edge"], r["corner"]): r for r in rows}
+    runs = {c: next((r for r in rows if r["corner"] == full), None) for c, full in CORNERS}
+    what = ", ".join(f"{c} {r['mode'].replace('+', ' + ')} {r['samples']} draws" for c, r in runs.items() if r)
+    seeds = sorted({r["seed"] for r in rows})
+    r0 = rows[0]
+    out = [f"## Monte Carlo ({what}, seed {', '.join(map(str, seeds))}; {r0['slew_ns'] * 1000:.0f} ps, "
+           f"{r0['load_pf'] * 1000:.0f} fF, post-layout; reports/mc.md)",
+           "| arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | "
+           "slow sigma r / f ps (3-sigma) |", "|---|---|---|---|---|"]
+    for arc in dict.fromkeys(r["arc"] for r in rows):
+        cells = []
+        for _, full in CORNERS:
+            rf = [by.get((arc, e, full)) for e in ("rise", "fall")]
+            if None in rf:
+                cells += ["-", "-"]
+                continue
+            cells.append(" / ".join(f"{r['mean_ps']:.1f}" for r in rf))
+            cells.append(" / ".join(f"{r['sigma_ps']:.2f}" for r in rf) +
+                         " (" + " / ".join(f"{3 * r['sigma_ps']:.1f}" for r in rf) + ")")
+        out.append(f"| {arc} | " + " | ".join(cells) + " |")
+    out.append("")
+    return out
 
 
 def _limits(spec: CellSpec, lib: L.Group) -> list[str]:
