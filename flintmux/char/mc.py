@@ -155,8 +155,9 @@ def stable(sig_a: float, sig_b: float, factor: float = STABLE_FACTOR) -> str | N
 
 
 # ------------------------------------------------------------- the run -------
-def _arcs(spec):
-    """measure(ch, ng, est) -> {(arc label, output edge): delay s, "_t": [transitions s]} for one draw."""
+def _arcs(spec, load: float):
+    """measure(ch, ng, est) -> {(arc label, output edge): delay s, "_t": [transitions s]}: every
+    arc of `spec` on the current draw, at SLEW_NS and `load` (pF)."""
     from flintmux.char.core import SeqCharacterizer, plan_arcs
     slew = SLEW_NS
     if spec.sequential:
@@ -167,7 +168,7 @@ def _arcs(spec):
             sc = SeqCharacterizer(ch)
             res = {}
             for a in (0, 1):
-                r = sc.clk_q(ng, a, slew, ch.loads_mc, est)
+                r = sc.clk_q(ng, a, slew, load, est)
                 # k=1: falling clock edge, output -> a (the "fall" pin's slot);
                 # k=2: rising clock edge, output -> !a (the "rise" pin's slot)
                 for k, pin, val in ((1, q["fall"], a), (2, q["rise"], 1 - a)):
@@ -185,7 +186,7 @@ def _arcs(spec):
     def comb(ch, ng, est):
         res = {}
         for a in arcs:
-            r = ch.edge_pair(ng, a, slew, ch.loads_mc, est)
+            r = ch.edge_pair(ng, a, slew, load, est)
             first = a.hi if a.start == 0 else a.lo        # output after the first edge
             e1 = "rise" if first == "1" else "fall"
             e2 = "fall" if e1 == "rise" else "rise"
@@ -214,12 +215,11 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
     t0 = time.monotonic()
     netlist = netlist or prepare(spec, root)
     load = round(LOAD_X1_PF * drive_factor(spec), 6)
-    measure = _arcs(spec)
+    measure = _arcs(spec, load)
     work = root / spec.name / f"{corner}-{mode.replace('+', '_')}"
 
     def open_(models, sub):
         ch = Characterizer(spec, netlist, corner, work / sub, models=models)
-        ch.loads_mc = load
         return ch, Ngspice(ch.deck, ch.workdir, ch.workdir / "ngspice.log")
 
     # nominal point (and the window estimate for the draws)

@@ -56,6 +56,7 @@ out of `$FLOW_HOME`) through synthesis with these lines and counts our cells.
 | `check` | all of the above and the harness's own failure proofs, as pytest tests, with a summary table |
 | `unmet` | every goal check measured now against the unmet list (`python -m flintmux.verify.unmet --measure`) |
 | `release` | a versioned bundle (LEF, Liberty, Verilog, CDL, GDS, datasheets) in `build/release/flintmux-<version>/` and `.tar.gz`; refused with one line while `reports/unmet.toml` holds a row |
+| `mc` | Monte Carlo of the delay chains' and muxes' arcs (`python -m flintmux.char.mc --commit`) into `reports/mc.toml` / `reports/mc.md`; `MC_CELLS="..."` picks cells (merged into the reports) |
 | `clean` | removes `build/` |
 
 `python -m flintmux {build,drc,lvs,sim} [CELL ...]` runs one step on chosen cells.
@@ -278,6 +279,23 @@ Regenerating after a cell change (e.g. on main after merging a redesign):
 ones; tolerances (stated in its docstring): delays/transitions 1 % or 1 ps,
 setup/hold 5 ps, energies 3 %, leakage and capacitances 2 %. Exit 1 if any
 value is outside.
+
+## Monte Carlo (issue 16, phase 2)
+
+`python -m flintmux.char.mc [--samples N] [--seed S] [--corner typ|slow] [--commit] [CELL ...]`
+(`make mc`) runs the kit's statistical models on the Magic-extracted netlists, with the
+characterization's deck and transients (flintmux.char.core): typ draws process and
+mismatch together (the kit's `mos_tt_stat` parameters with its `mos_tt_mismatch` model,
+composed at run time from the kit's files), slow draws mismatch around `mos_ss`. One
+ngspice process per cell and corner: `setseed`, then one draw per `reset` (the kit's own
+xschem loop). Point: 50 ps slew, 10 fF x drive; every input's first arc, serialisers CK -> Y
+per D0/D1 slot and their per-sample difference. Mean, sigma and 3-sigma per arc go to
+reports/mc.md and reports/mc.toml, which the datasheets read (regenerate them with
+`python -m flintmux.views.datasheet --commit CELL ...`). Any cell of the list can be rerun
+and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2"`.
+`make check` (tests/test_mc.py, ~20 s) runs 20 draws of flintmux_dly2_1 at two seeds and
+asserts non-zero sigmas within x2 of each other and of the committed run, a seed
+reproduces its draws, and the nominal section (sigma 0) fails the check.
 
 ## Reports
 

@@ -12,22 +12,80 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 
 | cell | corner | mode | samples | seed | seconds |
 |---|---|---|---|---|---|
+| flintmux_mux2ti_1 | typ | process+mismatch | 300 | 16 | 125 |
+| flintmux_mux2tg_1 | typ | process+mismatch | 300 | 16 | 91 |
+| flintmux_mux2tg_2 | typ | process+mismatch | 300 | 16 | 151 |
+| flintmux_mux2tg_4 | typ | process+mismatch | 300 | 16 | 257 |
 | flintmux_dly2_1 | typ | process+mismatch | 300 | 16 | 13 |
 | flintmux_dly4_1 | typ | process+mismatch | 300 | 16 | 63 |
+| flintmux_dly8_1 | typ | process+mismatch | 300 | 16 | 170 |
+| flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 72 |
+| flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 129 |
+| flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 150 |
 | flintmux_dly2_1 | slow | mismatch | 200 | 16 | 11 |
+| flintmux_dly4_1 | slow | mismatch | 200 | 16 | 57 |
+| flintmux_dly8_1 | slow | mismatch | 200 | 16 | 55 |
 
 ## typ (typ_1p20V_25C, process+mismatch)
 
 | cell | arc | edge | load fF | nominal ps | mean ps | sigma ps | 3-sigma ps | sigma / mean | min ps | max ps | N |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 139.2 | 139.7 | 9.42 | 28.3 | 6.7 % | 116.1 | 168.2 | 300 |
+| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 156.4 | 156.3 | 8.11 | 24.3 | 5.2 % | 135.1 | 180.1 | 300 |
+| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 137.0 | 137.5 | 9.14 | 27.4 | 6.6 % | 113.5 | 168.7 | 300 |
+| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 159.2 | 159.1 | 8.17 | 24.5 | 5.1 % | 139.5 | 188.0 | 300 |
+| flintmux_mux2ti_1 | S -> X | rise | 10 | 116.1 | 116.5 | 6.75 | 20.2 | 5.8 % | 98.3 | 138.7 | 300 |
+| flintmux_mux2ti_1 | S -> X | fall | 10 | 129.6 | 129.6 | 7.37 | 22.1 | 5.7 % | 109.5 | 152.4 | 300 |
+| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 119.8 | 119.4 | 6.61 | 19.8 | 5.5 % | 102.8 | 141.0 | 300 |
+| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 117.9 | 117.9 | 7.41 | 22.2 | 6.3 % | 101.1 | 149.5 | 300 |
+| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 123.0 | 122.7 | 6.82 | 20.5 | 5.6 % | 105.2 | 144.1 | 300 |
+| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 114.6 | 114.5 | 7.00 | 21.0 | 6.1 % | 98.3 | 145.5 | 300 |
+| flintmux_mux2tg_1 | S -> X | rise | 10 | 156.2 | 156.0 | 9.75 | 29.2 | 6.2 % | 129.4 | 194.7 | 300 |
+| flintmux_mux2tg_1 | S -> X | fall | 10 | 159.5 | 159.4 | 8.86 | 26.6 | 5.6 % | 137.1 | 194.8 | 300 |
+| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 131.7 | 131.6 | 6.86 | 20.6 | 5.2 % | 113.7 | 152.0 | 300 |
+| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 133.8 | 133.8 | 7.42 | 22.3 | 5.6 % | 115.5 | 160.9 | 300 |
+| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 135.2 | 135.4 | 7.16 | 21.5 | 5.3 % | 116.4 | 154.7 | 300 |
+| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 130.6 | 130.7 | 7.19 | 21.6 | 5.5 % | 112.9 | 154.0 | 300 |
+| flintmux_mux2tg_2 | S -> X | rise | 20 | 168.5 | 168.9 | 10.02 | 30.0 | 5.9 % | 142.8 | 198.5 | 300 |
+| flintmux_mux2tg_2 | S -> X | fall | 20 | 175.6 | 175.5 | 8.92 | 26.8 | 5.1 % | 153.1 | 208.9 | 300 |
+| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 140.8 | 141.8 | 8.48 | 25.4 | 6.0 % | 120.2 | 165.6 | 300 |
+| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 145.2 | 146.6 | 9.18 | 27.5 | 6.3 % | 124.7 | 175.7 | 300 |
+| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 143.8 | 144.9 | 8.74 | 26.2 | 6.0 % | 122.9 | 170.3 | 300 |
+| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 140.6 | 141.8 | 8.77 | 26.3 | 6.2 % | 119.9 | 171.1 | 300 |
+| flintmux_mux2tg_4 | S -> X | rise | 40 | 178.5 | 180.1 | 11.76 | 35.3 | 6.5 % | 149.7 | 214.5 | 300 |
+| flintmux_mux2tg_4 | S -> X | fall | 40 | 187.2 | 188.8 | 10.88 | 32.7 | 5.8 % | 163.7 | 222.6 | 300 |
 | flintmux_dly2_1 | A -> X | rise | 10 | 304.5 | 305.6 | 14.46 | 43.4 | 4.7 % | 266.1 | 348.3 | 300 |
 | flintmux_dly2_1 | A -> X | fall | 10 | 426.6 | 428.6 | 19.67 | 59.0 | 4.6 % | 373.3 | 483.2 | 300 |
 | flintmux_dly4_1 | A -> X | rise | 10 | 789.1 | 792.0 | 31.12 | 93.4 | 3.9 % | 707.2 | 895.3 | 300 |
 | flintmux_dly4_1 | A -> X | fall | 10 | 714.0 | 717.5 | 32.87 | 98.6 | 4.6 % | 631.7 | 822.4 | 300 |
+| flintmux_dly8_1 | A -> X | rise | 10 | 1039.5 | 1042.4 | 43.48 | 130.4 | 4.2 % | 941.2 | 1178.3 | 300 |
+| flintmux_dly8_1 | A -> X | fall | 10 | 1030.4 | 1033.2 | 43.83 | 131.5 | 4.2 % | 912.0 | 1175.6 | 300 |
 
 ## slow (slow_1p08V_125C, mismatch)
 
 | cell | arc | edge | load fF | nominal ps | mean ps | sigma ps | 3-sigma ps | sigma / mean | min ps | max ps | N |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 179.4 | 179.2 | 2.97 | 8.9 | 1.7 % | 171.2 | 187.0 | 200 |
+| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 179.3 | 179.7 | 3.43 | 10.3 | 1.9 % | 170.0 | 188.5 | 200 |
+| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 185.4 | 185.2 | 3.06 | 9.2 | 1.7 % | 175.9 | 195.4 | 200 |
+| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 172.7 | 173.1 | 3.38 | 10.1 | 2.0 % | 163.2 | 181.3 | 200 |
+| flintmux_mux2tg_1 | S -> X | rise | 10 | 238.2 | 238.1 | 4.04 | 12.1 | 1.7 % | 226.0 | 251.8 | 200 |
+| flintmux_mux2tg_1 | S -> X | fall | 10 | 243.8 | 244.4 | 4.00 | 12.0 | 1.6 % | 235.1 | 253.0 | 200 |
+| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 198.2 | 198.6 | 3.59 | 10.8 | 1.8 % | 190.1 | 209.1 | 200 |
+| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 203.0 | 203.4 | 3.45 | 10.3 | 1.7 % | 194.0 | 211.8 | 200 |
+| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 204.8 | 204.9 | 3.81 | 11.4 | 1.9 % | 196.4 | 216.0 | 200 |
+| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 196.6 | 196.9 | 3.28 | 9.8 | 1.7 % | 188.8 | 205.4 | 200 |
+| flintmux_mux2tg_2 | S -> X | rise | 20 | 257.6 | 257.5 | 4.39 | 13.2 | 1.7 % | 247.4 | 272.3 | 200 |
+| flintmux_mux2tg_2 | S -> X | fall | 20 | 268.0 | 268.3 | 4.11 | 12.3 | 1.5 % | 258.6 | 280.4 | 200 |
+| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 212.2 | 212.7 | 3.43 | 10.3 | 1.6 % | 203.4 | 222.9 | 200 |
+| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 220.5 | 220.5 | 3.03 | 9.1 | 1.4 % | 213.3 | 227.2 | 200 |
+| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 217.9 | 218.5 | 3.08 | 9.2 | 1.4 % | 211.5 | 229.8 | 200 |
+| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 211.8 | 211.7 | 2.80 | 8.4 | 1.3 % | 203.8 | 220.7 | 200 |
+| flintmux_mux2tg_4 | S -> X | rise | 40 | 272.3 | 273.2 | 3.58 | 10.7 | 1.3 % | 263.5 | 284.5 | 200 |
+| flintmux_mux2tg_4 | S -> X | fall | 40 | 285.2 | 285.0 | 3.76 | 11.3 | 1.3 % | 274.2 | 293.5 | 200 |
 | flintmux_dly2_1 | A -> X | rise | 10 | 525.9 | 526.4 | 8.99 | 27.0 | 1.7 % | 502.6 | 552.4 | 200 |
 | flintmux_dly2_1 | A -> X | fall | 10 | 663.0 | 662.5 | 8.88 | 26.6 | 1.3 % | 627.1 | 688.3 | 200 |
+| flintmux_dly4_1 | A -> X | rise | 10 | 1260.9 | 1259.6 | 13.23 | 39.7 | 1.0 % | 1228.1 | 1304.4 | 200 |
+| flintmux_dly4_1 | A -> X | fall | 10 | 1162.1 | 1164.7 | 13.52 | 40.6 | 1.2 % | 1130.9 | 1201.7 | 200 |
+| flintmux_dly8_1 | A -> X | rise | 10 | 1674.2 | 1676.2 | 15.78 | 47.3 | 0.9 % | 1636.9 | 1718.4 | 200 |
+| flintmux_dly8_1 | A -> X | fall | 10 | 1658.4 | 1660.7 | 15.29 | 45.9 | 0.9 % | 1625.2 | 1718.3 | 200 |

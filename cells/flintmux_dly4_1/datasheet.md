@@ -44,10 +44,10 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 - Leakage (mean over input states): 391.2 pW typ, 1450.0 pW slow. Internal energy tables are in the Liberty.
 
-## Monte Carlo (typ process + mismatch 300 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
+## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A -> X | 792.0 / 717.5 | 31.12 / 32.87 (93.4 / 98.6) | - | - |
+| A -> X | 792.0 / 717.5 | 31.12 / 32.87 (93.4 / 98.6) | 1259.6 / 1164.7 | 13.23 / 13.52 (39.7 / 40.6) |
 
 ## Against the kit (typ, same slew and load)
 
