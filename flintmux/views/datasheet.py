@@ -278,7 +278,7 @@ MC_DATA = ROOT / "reports" / "mc.toml"     # written by the Monte Carlo bench (m
 def _mc_section(spec: CellSpec) -> list[str]:
     """Mean, sigma and 3-sigma per arc (rise / fall) from the Monte Carlo bench's data file, if
     it has the cell. Compact (a mux page is near its one-page limit): the table follows the
-    heading, which carries the sample counts, seed and point."""
+    heading, which carries the sample counts, seed and point, with no blank line between."""
     import tomllib
     if not MC_DATA.is_file():
         return []
@@ -305,7 +305,8 @@ def _mc_section(spec: CellSpec) -> list[str]:
             cells.append(" / ".join(f"{r['sigma_ps']:.2f}" for r in rf) +
                          " (" + " / ".join(f"{3 * r['sigma_ps']:.1f}" for r in rf) + ")")
         out.append(f"| {arc} | " + " | ".join(cells) + " |")
-    out.append("")
+    # no blank line after the table either: the next heading ends it, and a mux page with
+    # three arcs stays on its one page (80 lines)
     return out
 
 

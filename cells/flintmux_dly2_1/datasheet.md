@@ -48,7 +48,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
 | A -> X | 305.6 / 428.6 | 14.46 / 19.67 (43.4 / 59.0) | 526.4 / 662.5 | 8.99 / 8.88 (27.0 / 26.6) |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -48,7 +48,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
 | A -> X | 792.0 / 717.5 | 31.12 / 32.87 (93.4 / 98.6) | 1259.6 / 1164.7 | 13.23 / 13.52 (39.7 / 40.6) |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

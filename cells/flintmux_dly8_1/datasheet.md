@@ -48,7 +48,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
 | A -> X | 1042.4 / 1033.2 | 43.48 / 43.83 (130.4 / 131.5) | 1676.2 / 1660.7 | 15.78 / 15.29 (47.3 / 45.9) |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -60,7 +60,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | A0 -> X | 119.4 / 117.9 | 6.61 / 7.41 (19.8 / 22.2) | 179.2 / 179.7 | 2.97 / 3.43 (8.9 / 10.3) |
 | A1 -> X | 122.7 / 114.5 | 6.82 / 7.00 (20.5 / 21.0) | 185.2 / 173.1 | 3.06 / 3.38 (9.2 / 10.1) |
 | S -> X | 156.0 / 159.4 | 9.75 / 8.86 (29.2 / 26.6) | 238.1 / 244.4 | 4.04 / 4.00 (12.1 / 12.0) |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

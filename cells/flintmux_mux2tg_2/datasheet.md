@@ -60,7 +60,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | A0 -> X | 131.6 / 133.8 | 6.86 / 7.42 (20.6 / 22.3) | 198.6 / 203.4 | 3.59 / 3.45 (10.8 / 10.3) |
 | A1 -> X | 135.4 / 130.7 | 7.16 / 7.19 (21.5 / 21.6) | 204.9 / 196.9 | 3.81 / 3.28 (11.4 / 9.8) |
 | S -> X | 168.9 / 175.5 | 10.02 / 8.92 (30.0 / 26.8) | 257.5 / 268.3 | 4.39 / 4.11 (13.2 / 12.3) |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -60,7 +60,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | A0 -> X | 141.8 / 146.6 | 8.48 / 9.18 (25.4 / 27.5) | 212.7 / 220.5 | 3.43 / 3.03 (10.3 / 9.1) |
 | A1 -> X | 144.9 / 141.8 | 8.74 / 8.77 (26.2 / 26.3) | 218.5 / 211.7 | 3.08 / 2.80 (9.2 / 8.4) |
 | S -> X | 180.1 / 188.8 | 11.76 / 10.88 (35.3 / 32.7) | 273.2 / 285.0 | 3.58 / 3.76 (10.7 / 11.3) |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

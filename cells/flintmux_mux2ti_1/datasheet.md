@@ -60,7 +60,6 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | A0 -> X | 139.7 / 156.3 | 9.42 / 8.11 (28.3 / 24.3) | - | - |
 | A1 -> X | 137.5 / 159.1 | 9.14 / 8.17 (27.4 / 24.5) | - | - |
 | S -> X | 116.5 / 129.6 | 6.75 / 7.37 (20.2 / 22.1) | - | - |
-
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
