@@ -376,6 +376,7 @@ def render_control_plot(spec: CellSpec, out: Path | None = None) -> Path | None:
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
+    return out
 
 
 MC_DATA = ROOT / "reports" / "mc.toml"     # written by the Monte Carlo bench (make mc)
