@@ -440,14 +440,14 @@ class DrcResult:
 def run_drc(gds: Path | None = None) -> DrcResult:
     import klayout.rdb as rdb
     from flintmux.layout.tech import kit_file
-    from flintmux.verify.kit import KIT_DRC, kit_python
+    from flintmux.verify.kit import DRC_MP, KIT_DRC, kit_python
     gds = gds or RESULTS / "6_final.gds"
     run_dir = OUT / "drc"
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(kit_file(KIT_DRC)), f"--path={gds}", f"--topcell={TOP}", "--no_density",
-           f"--run_dir={run_dir}", f"--mp={ncores()}"]
+           f"--run_dir={run_dir}", f"--mp={DRC_MP}"]
     _run(cmd, run_dir / "run_drc.out", run_dir)
     return parse_drc(run_dir)
 

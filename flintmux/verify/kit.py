@@ -24,7 +24,6 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from flintmux import usable_cpus
 from flintmux.layout.build import BUILD, GDS_DIR, atomic_write_layout, build_cell
 from flintmux.errors import FlowError
 from flintmux.layout.library import CellSpec
@@ -106,6 +105,15 @@ def drc_layout(gds_paths: dict[str, Path], out: Path) -> dict[str, tuple[float, 
     return blocks
 
 
+# run_drc.py's --mp=N (N > 1) starts one KLayout process per rule table (37 of them), each
+# loading the deck and the layout again; --mp=1 runs the same 862 rule categories in one
+# process. Measured on the 17-cell DRC batch on 2 cores: --mp=2 83 s wall / 158 CPU-s,
+# --mp=1 35 s / 37 CPU-s, the same rules and results (the tx4 block: 94 s with --mp=1
+# against 351 s with --mp=2 beside the CI's background characterization). CI's cores are
+# better spent on that characterization than on 37 copies of the deck.
+DRC_MP = 1
+
+
 def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc", arrange=None) -> DrcResult:
     """``arrange(gds_paths, out) -> blocks``: how the cells are placed (default: row-cell
     abutment arrays, ``drc_layout``; slices use flintmux.verify.slices.column_layout)."""
@@ -116,7 +124,7 @@ def run_drc(gds_paths: dict[str, Path], run_dir: Path = BUILD / "drc", arrange=N
     blocks = (arrange or drc_layout)(gds_paths, gds)
     deck = kit_file(KIT_DRC)
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={DRC_TOP}", "--no_density",
-           f"--run_dir={run_dir}", f"--mp={usable_cpus()}"]
+           f"--run_dir={run_dir}", f"--mp={DRC_MP}"]
     run(cmd, cell=f"{len(gds_paths)} cells", step="drc", log=run_dir / "run_drc.out", cwd=run_dir)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
