@@ -52,15 +52,18 @@ library (flintmux_dlybias_1_slow_1p08V_125C) {
   cell (flintmux_dlybias_1) {
     area : 10.8864;
     cell_footprint : "dlybias";
+    dont_use : true;
     cell_leakage_power : 23650000;
     pin (VCTRL) {
       direction : "input";
     }
     pin (VBN) {
       direction : "output";
+      function : "VCTRL";
     }
     pin (VBP) {
       direction : "output";
+      function : "!VCTRL";
     }
   }
 }

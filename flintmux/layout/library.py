@@ -148,6 +148,8 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              kit_peer=("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")),
     CellSpec("flintmux_dlybias_1", dlybias, dict(wi=0.50, li=1.0, wd=0.30, wpd=0.60, ld=0.13),
              analog=("VCTRL", "VBN", "VBP"), analog_out=("VBN", "VBP"),
+             # the outputs' logic shadow (Verilog model, Liberty function): which way each moves
+             function={"VBN": "VCTRL", "VBP": "!VCTRL"},
              # its own control held at the tunable cell's nominal point (static power in the Liberty)
              bias=Bias("flintmux_dlybias_1", "VCTRL", DLYT_BIAS.points, DLYT_BIAS.nominal)),
 ]}

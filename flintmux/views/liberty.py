@@ -226,6 +226,8 @@ def cell_group(spec, res, area: float) -> str:
     slews, loads = res["slews"], res["loads"]
     ins = list(spec.inputs)
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};", f'    cell_footprint : "{footprint(spec)}";']
+    if not spec.outputs and spec.analog_out:
+        L.append("    dont_use : true;")          # an analog bias cell: placed by hand, never mapped
     leak = res["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
     for x in leak if ins else []:       # a cell without logic inputs (a bias cell): one state
@@ -325,7 +327,13 @@ def cell_group(spec, res, area: float) -> str:
     # control point in the note above the library), a bias cell's outputs are DC levels
     for pin in spec.analog:
         d = "output" if pin in spec.analog_out else "input"
-        L += [f"    pin ({pin}) {{", f'      direction : "{d}";', "    }"]
+        L += [f"    pin ({pin}) {{", f'      direction : "{d}";']
+        if pin in spec.function:
+            # a bias output's logic shadow (its Verilog model's): which way it moves with the
+            # control. Synthesis needs a function on every output (Yosys stops on a box with
+            # no connectivity); the cell is dont_use, so nothing maps logic onto it
+            L.append(f'      function : "{spec.function[pin]}";')
+        L.append("    }")
     L.append("  }")
     return "\n".join(L) + "\n"
 
@@ -352,6 +360,8 @@ def seq_cell_group(spec, res, area: float) -> str:
     terms = [(f"{ck}&IQ{d}" if e == "rise" else f"!{ck}&IQ{d}") for e, d in ffs]
     func = f"IQ{ffs[0][1]}" if len(ffs) == 1 else "|".join(f"({t})" for t in terms)
     L = [f"  cell ({spec.name}) {{", f"    area : {fmt(area, 8)};", f'    cell_footprint : "{footprint(spec)}";']
+    if not spec.outputs and spec.analog_out:
+        L.append("    dont_use : true;")          # an analog bias cell: placed by hand, never mapped
     leak = res["leakage"]
     L.append(f"    cell_leakage_power : {fmt(sum(x['pw'] for x in leak) / len(leak))};")
     for x in leak if ins else []:       # a cell without logic inputs (a bias cell): one state
