@@ -132,3 +132,31 @@ def test_bias_dc_check_can_fail():
     bad["in_uA"][5] *= 1.02
     probs = biasdc.compare_dc(r, bad)
     assert any(p.startswith("vbn") for p in probs) and any(p.startswith("in_uA") for p in probs), probs
+
+
+def test_block_drives_every_bias_input_from_its_bias_cell(monkeypatch):
+    """In the tx4 netlist (generated from the cell list) each bias input of a chain cell is
+    the matching output net of one instance of its bias cell, whose control is a block
+    port; a cell naming a bias cell that is not in the list is refused with one line."""
+    import dataclasses
+    from flintmux.block import flow
+    from flintmux.errors import FlowError
+    d = flow.design()
+    masters = d.instances
+    for st in d.chain:
+        s = st.spec
+        if not (s.bias and s.bias.cell != s.name):
+            continue
+        drivers = [i for i, m in masters.items() if m == s.bias.cell]
+        assert len(drivers) == 1, f"{s.name}: {len(drivers)} instances of {s.bias.cell}"
+        for p in s.analog:
+            net = st.conns[p]
+            assert re.search(rf"\b{drivers[0]} \(.*\.{p}\({re.escape(net)}\)", d.verilog), \
+                f"{st.inst}.{p} on {net}, not an output of {drivers[0]}"
+        assert re.search(rf"\b{drivers[0]} \(\.{s.bias.control}\(vctrl\)", d.verilog)
+        assert "input vctrl;" in d.verilog and d.ctrl_ports == ["vctrl"]
+    bad = {**CELLS, TUNABLE[0]: dataclasses.replace(
+        CELLS[TUNABLE[0]], bias=dataclasses.replace(CELLS[TUNABLE[0]].bias, cell="flintmux_nobias_1"))}
+    monkeypatch.setattr(flow, "CELLS", bad)
+    with pytest.raises(FlowError, match="bias cell flintmux_nobias_1 is not a row cell"):
+        flow.design()
