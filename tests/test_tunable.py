@@ -160,3 +160,24 @@ def test_block_drives_every_bias_input_from_its_bias_cell(monkeypatch):
     monkeypatch.setattr(flow, "CELLS", bad)
     with pytest.raises(FlowError, match="bias cell flintmux_nobias_1 is not a row cell"):
         flow.design()
+
+
+def test_verilog_delay_parameter(tmp_path):
+    """The tunable model's documented DELAY parameter (ns) delays X behind A in a simulation
+    without SDF; left at 0 (as every model) X follows A at once. A model that ignored the
+    parameter would fail the first half."""
+    from flintmux.tools import run
+    for name in TUNABLE:
+        tb = tmp_path / f"tb_{name}.v"
+        tb.write_text("`timescale 1ns/10ps\n"
+                      "module tb; reg a = 0; wire x0, x1;\n"
+                      f"  {name} #(.DELAY(0.75)) u1 (.X(x1), .A(a), .VBN(1'b1), .VBP(1'b0));\n"
+                      f"  {name} u0 (.X(x0), .A(a), .VBN(1'b1), .VBP(1'b0));\n"
+                      "  initial begin #1 a = 1; #0.5 $display(\"T1 %b %b\", x0, x1); "
+                      "#0.5 $display(\"T2 %b %b\", x0, x1); $finish; end\nendmodule\n")
+        exe = tmp_path / f"{name}.vvp"
+        r = run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(CELLS[name].verilog)], cell=name,
+                step="iverilog", log=tmp_path / "iverilog.log", cwd=tmp_path)
+        assert r.returncode == 0, r.stdout + r.stderr
+        out = run(["vvp", "-n", str(exe)], cell=name, step="vvp", log=tmp_path / "vvp.log", cwd=tmp_path).stdout
+        assert "T1 1 0" in out and "T2 1 1" in out, f"{name}: DELAY 0.75 ns not applied:\n{out}"

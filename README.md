@@ -79,7 +79,8 @@ compares the LEF alone).
       verify/                layer 2: kit (kit DRC, kit LVS, Magic extraction), funcsim (extracted SPICE
                              vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog),
                              crossviews (Liberty arcs vs specify, Liberty function vs Verilog),
-                             unmet (the unmet list and its goal checks), slices/slicebench (slice
+                             unmet (the unmet list and its goal checks), biasdc (bias holds, the
+                             tunable delay curve, bias DC), slices/slicebench (slice
                              LVS without devices, decap/tie/swing-reference DC benches)
       views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, slicesheet, release (bundle)
       char/                  layer 3: core (our ngspice characterization -> views.liberty), prbs
