@@ -62,6 +62,7 @@ MODELS = E.NGSPICE_DIR / "models"
 SECTIONS = {"typ": ("mos_tt", "dio_tt", "res_typ"), "slow": ("mos_ss", "dio_ss", "res_wcs"),
             "fast": ("mos_ff", "dio_ff", "res_bcs")}
 SUBJECTS = {"drv": "flintmux_drvslice_1 (extracted) + sg13g2_IOPadAnalog",
+            "drvonly": "as drv, DIN from the full-rate stream through kit inv_2 + inv_4 (no serialiser)",
             "kit16": "sg13g2_IOPadOut16mA (kit schematic)", "kit30": "sg13g2_IOPadOut30mA (kit schematic)"}
 SER = "flintmux_sermux_2"
 DRV = "flintmux_drvslice_1"
@@ -79,17 +80,32 @@ def extracted(name: str) -> Path:
 
 
 def kit_io() -> Path:
-    """The kit's IO netlist, copied at run time with its substrate node ``sub!`` (the rppd
-    bulk terminal) made ground."""
+    """The kit's IO netlist, copied at run time with two edits: its substrate node ``sub!``
+    (the rppd bulk terminal) made ground, and the clamps' gate antenna diodes (``XDGATE``,
+    0.64 x 0.48 um on the clamp gate nodes ngate/pgate, not on the pad) left out: ngspice
+    stops with "timestep too small" at their internal node once a clamp gate settles at its
+    rail (every run, at the first pad edge); a 0.3 um2 junction on a gate node driven by a
+    level shifter changes nothing the pad bench measures."""
     if not KIT_IO_SPICE.is_file():
         raise FlowError(f"kit IO netlist missing: {KIT_IO_SPICE} (set PDK_ROOT)")
     out = WORK / "kit" / "sg13g2_io.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
-    text = "* copied at run time from " + str(KIT_IO_SPICE) + " (sub! -> 0)\n" + \
-        KIT_IO_SPICE.read_text().replace("sub!", "0")
+    body = "\n".join(ln for ln in KIT_IO_SPICE.read_text().replace("sub!", "0").splitlines()
+                     if not ln.startswith("XDGATE "))
+    text = "* copied at run time from " + str(KIT_IO_SPICE) + " (sub! -> 0; XDGATE lines left out)\n" + body + "\n"
     if not out.is_file() or out.read_text() != text:
         out.write_text(text)
     return out
+
+
+def _nrz_pwl(bits: list[int], ui: float, vdd: float, skew: float) -> str:
+    """Full-rate stream: bit k from T0 + k UI (a RAMP_S ramp), for the driver without a serialiser."""
+    pts = [(0.0, bits[0] * vdd)]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = E.T0_S + k * ui + skew
+            pts += [(t, bits[k - 1] * vdd), (t + E.RAMP_S, bits[k] * vdd)]
+    return E._pwl(pts)
 
 
 def deck(subject: str, corner: str, rate: float, code: int, nets: dict[str, Path], workdir: Path,
@@ -116,9 +132,14 @@ def deck(subject: str, corner: str, rate: float, code: int, nets: dict[str, Path
              f"Xck1 b_ck s_ck vdd 0 {E.CLOCK_DRIVER[0]}", f"Xck2 ck b_ck vdd 0 {E.CLOCK_DRIVER[1]}",
              f"Xd01 b_d0 s_d0 vdd 0 {E.DATA_DRIVER[0]}", f"Xd02 d0 b_d0 vdd 0 {E.DATA_DRIVER[1]}",
              f"Xd11 b_d1 s_d1 vdd 0 {E.DATA_DRIVER[0]}", f"Xd12 d1 b_d1 vdd 0 {E.DATA_DRIVER[1]}",
-             f"Xser {' '.join(sn[p] for p in ser_ports)} {SER}",
              f"Cbond pad 0 {BOND_PAD_F:g}"]
-    if subject == "drv":
+    if subject == "drvonly":
+        # two inversions: DIN carries the source's bits (kit inv_2 -> inv_4, DIN ~10 fF)
+        lines += [f"Vs_din s_din 0 PWL({_nrz_pwl(bits, ui, vdd, 0.61e-12)})",
+                  "Xdi1 b_din s_din vdd 0 sg13g2_inv_2", "Xdi2 y b_din vdd 0 sg13g2_inv_4"]
+    else:
+        lines.append(f"Xser {' '.join(sn[p] for p in ser_ports)} {SER}")
+    if subject in ("drv", "drvonly"):
         ports = subckt_ports(nets[DRV].read_text(), DRV)
         dn = dict(PAD="pad", DIN="y", VDD="vdrv", VSS="0", VBIAS="vbias")
         dn.update({f"EN{k}": ("vdrv" if k < code else "0") for k in range(8)})
@@ -136,19 +157,21 @@ def deck(subject: str, corner: str, rate: float, code: int, nets: dict[str, Path
                   f"Vmid mid 0 {IOVDD / 2}", f"Rt pad mid {R_LOAD:g}"]
         swing, supplies = IOVDD, ["i(vkvdd)", "i(vio)"]
     tstop = E.T0_S + len(bits) * ui
-    tmax = min(E.TMAX_S, ui / 16)
+    # ours: bench/eye.py's step (crossings to ~0.5 ps); the kit pads' ns edges at 100 Mb/s
+    # would take 10^5 steps of 10 ps: UI/64 there
+    tmax = min(E.TMAX_S, ui / 16) if subject.startswith("drv") else ui / 64
     lines += [f".tran {tmax / 5:.4e} {tstop:.6e} 0 {tmax:.4e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata wave.txt v(pad) v(ck) v(d0) v(d1) {' '.join(supplies)}",
               "quit", ".endc", ".end"]
     p = workdir / "eye.cir"
     p.write_text("\n".join(lines) + "\n")
-    supply_v = [vdd] if subject == "drv" else [vdd, IOVDD]
+    supply_v = [vdd] if subject.startswith("drv") else [vdd, IOVDD]
     return p, dict(vdd=swing, ui=ui, bits=bits, k0=k0, k1=k1, tstop=tstop, supply_v=supply_v, vdd_core=vdd)
 
 
 def run(subject: str, corner: str, rate: float, code: int, nets, periods: int = 2) -> E.EyeResult:
     from flintmux.tools import run as run_tool
-    tag = f"{subject}{'_c' + str(code) if subject == 'drv' else ''}_{corner}_{rate:g}G"
+    tag = f"{subject}{'_c' + str(code) if subject.startswith('drv') else ''}_{corner}_{rate:g}G"
     wd = WORK / "runs" / tag
     if wd.exists():
         shutil.rmtree(wd)
@@ -169,7 +192,7 @@ def run(subject: str, corner: str, rate: float, code: int, nets, periods: int = 
     # the clock at the serialiser is a core-supply signal: analyse() reads CK against meta["vdd"]
     # (the pad swing), so CK and the data are rescaled to it for the kit pads
     scale = meta["vdd"] / meta["vdd_core"]
-    res, _ = E.analyse(t, y, ck * scale, d0 * scale, d1 * scale, meta, f"{subject}" + (f" code {code}" if subject == "drv" else ""),
+    res, _ = E.analyse(t, y, ck * scale, d0 * scale, d1 * scale, meta, f"{subject}" + (f" code {code}" if subject.startswith("drv") else ""),
                        corner, rate)
     res.sim_s = time.monotonic() - t0
     res.load_ff = BOND_PAD_F * 1e15
@@ -180,6 +203,15 @@ def run(subject: str, corner: str, rate: float, code: int, nets, periods: int = 
     d = {k: (str(v) if isinstance(v, Path) else v) for k, v in res.__dict__.items()}
     (wd / "result.json").write_text(json.dumps(d, indent=1))
     return res
+
+
+def load_results(root: Path = WORK / "runs") -> list[E.EyeResult]:
+    out = []
+    for p in sorted(root.glob("*/result.json")):
+        d = json.loads(p.read_text())
+        d["png"] = None
+        out.append(E.EyeResult(**d))
+    return out
 
 
 def max_rate(results: list[E.EyeResult], name: str, corner: str) -> float | None:
@@ -213,16 +245,26 @@ def report(results: list[E.EyeResult], code: dict[str, int]) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bench.driver_eye", description=__doc__.splitlines()[0])
-    ap.add_argument("--subjects", default="drv,kit16,kit30")
+    ap.add_argument("--subjects", default="drv,drvonly,kit16,kit30")
     ap.add_argument("--corners", default="typ,slow")
     ap.add_argument("--rates", default="2,4,5,6,8")
     ap.add_argument("--kit-rates", default="0.1,0.2,0.4")
     ap.add_argument("--code", type=int, default=None,
                     help="legs on (default: the committed impedance table's 50 ohm code per corner)")
     ap.add_argument("--periods", type=int, default=2)
+    ap.add_argument("--kit-periods", type=int, default=1, help="PRBS7 periods for the kit pads (slow to simulate)")
     ap.add_argument("-j", "--jobs", type=int, default=1)
     ap.add_argument("--markdown", type=Path)
+    ap.add_argument("--collect", type=Path, metavar="MD",
+                    help="write the tables of every stored run (build/driver_eye/runs/*/result.json) into MD; "
+                         "no simulation")
     a = ap.parse_args(argv)
+    if a.collect:
+        res = load_results()
+        codes = {r.corner: int(r.name.split()[-1]) for r in res if r.name.startswith("drv ")}
+        write_tables(a.collect, report(res, codes), codes)
+        print(f"wrote {a.collect} ({len(res)} runs)")
+        return 0
     try:
         from flintmux.verify.driverbench import MEASURED
         import tomllib
@@ -231,12 +273,13 @@ def main(argv=None) -> int:
         nets = {SER: extracted(SER), DRV: extracted(DRV)}
         todo = []
         for s in a.subjects.split(","):
-            rates = a.rates if s == "drv" else a.kit_rates
+            rates = a.rates if s.startswith("drv") else a.kit_rates
             for c in a.corners.split(","):
                 for r in (float(x) for x in rates.split(",")):
                     todo.append((s, c, r))
         with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            res = list(ex.map(lambda x: run(x[0], x[1], x[2], code[x[1]], nets, a.periods), todo))
+            res = list(ex.map(lambda x: run(x[0], x[1], x[2], code[x[1]], nets,
+                                            a.periods if x[0].startswith("drv") else a.kit_periods), todo))
     except FlowError as e:
         print(f"driver_eye: error: {e}", file=sys.stderr)
         return 2
@@ -245,8 +288,25 @@ def main(argv=None) -> int:
     text = report(res, code)
     print(text)
     if a.markdown:
-        a.markdown.write_text(text)
+        write_tables(a.markdown, text, code)
     return 0
+
+
+BEGIN, END = "<!-- tables: python -m bench.driver_eye -->", "<!-- end of tables -->"
+
+
+def write_tables(path: Path, text: str, code: dict[str, int]) -> None:
+    """Put the tables between the markers of ``path`` (the report's prose around them stays),
+    or write a new file holding only them."""
+    block = (f"{BEGIN}\n\nLegs on per corner (the impedance table's 50 ohm code): "
+             + ", ".join(f"{c} {k}" for c, k in code.items()) + f"; bond pad {BOND_PAD_F * 1e15:g} fF, "
+             f"{R_LOAD:g} ohm to the pad's mid-rail.\n\n{text}\n{END}")
+    old = path.read_text() if path.is_file() else ""
+    if BEGIN in old and END in old:
+        new = old[:old.index(BEGIN)] + block + old[old.index(END) + len(END):]
+    else:
+        new = old + ("\n" if old else "") + block + "\n"
+    path.write_text(new)
 
 
 if __name__ == "__main__":

@@ -45,7 +45,11 @@ DESCRIPTION = {
            "source's VDD/4 .. 3 VDD/4, as the legs' chord resistance is below their slope); the "
            "termination's mid-rail can be the swing reference (VBIAS, flintmux_swingrefslice_1). Sizing: "
            "bench/driver_sizing.py (reports/driver_sizing.md); DIN's capacitance ~10 fF, within "
-           "a flintmux_sermux_2's reach.",
+           "a flintmux_sermux_2's reach. PRBS7 eye at the pad against the kit's IOPadOut16mA/30mA: "
+           "reports/driver.md. No Liberty: the load is a terminated line (50 ohm to mid-rail), "
+           "which an NLDM table over capacitive loads cannot express, and the characterization "
+           "(flintmux.char) serves the row cells only; the Verilog model carries the DIN -> PAD "
+           "and EN -> PAD arcs.",
     "decap": "Decap slice: MOS capacitance between VDD and VSS, NMOS (gate VDD) over the substrate "
              "tie, PMOS (gate VSS) in the NWell under the VDD strap. Devices: thin-oxide lv "
              "(sg13_lv_nmos/pmos), as the kit's sg13g2_decap_* cells: roughly 2.5x the capacitance "

@@ -234,6 +234,20 @@ width and at a 90 um IO LEF width, column LVS against the assembled hand CDLs).
 | flintmux_tieslice_1 | TIE_HI / TIE_LO (Metal2 pins at the VDD edge), no gate on a rail | TIE_HI = VDD, TIE_LO < 0.1 uV |
 | flintmux_decapslice_1 | lv NMOS + PMOS, L 1 um, VDD-VSS | 26.4 / 25.1 / 27.6 pF; 573 / 156 / 2030 nA |
 | flintmux_swingrefslice_1 | VBIAS near VDD/2 (diode PMOS over diode NMOS) | 0.497 / 0.506 / 0.497 VDD; 6.6 / 12.2 / 3.8 mV per uA |
+| flintmux_drvslice_1 | segmented voltage-mode driver: pre-driver DIN -> DN, eight SST legs (EN0..EN7), PAD | 50 ohm +-10 % at 5 / 8 / 3 legs (nominal-level table); reports/driver.md |
+
+The driver slice (issue 18, `generators/drvslice.py`): each leg is a pull-up stack VDD - MPE
+(ENB<k>) - MPD (DN) - PAD and a pull-down stack PAD - MND (DN) - MNE (EN<k>) - VSS, every stack
+device 10 fingers, resistance set by width alone (no rppd), sized by `python -m bench.driver_sizing`
+(reports/driver_sizing.md) so that all eight legs reach 50 ohm at the slow corner. `python -m
+flintmux.verify.driverbench --commit` measures the impedance tables on the extracted netlist
+(reports/driver_impedance.toml, quoted by the datasheet); `tests/test_driver.py` requires each
+table to fall strictly with the number of legs and one code per corner within 10 % of 50 ohm,
+and plants the fault "one leg's only EN gate contact removed" on the GDS (caught by the
+impedance table, where that leg's pull-down step goes missing, and by LVS). `python -m
+bench.driver_eye` runs the PRBS7 eye at the pad (extracted flintmux_sermux_2 -> driver ->
+kit sg13g2_IOPadAnalog + bond pad + 50 ohm) against the kit's IOPadOut16mA/30mA into the same
+load (reports/driver.md). The pad stack (`block/padstack.py`) carries the driver slice too.
 
 ## Liberty (our own characterization)
 
