@@ -39,6 +39,9 @@ from flintmux.conditions import CORNERS  # noqa: E402
 from flintmux.layout.build import BUILD  # noqa: E402
 from flintmux.layout.tech import kit_root  # noqa: E402
 from flintmux.verify.slicebench import ngspice  # noqa: E402
+from flintmux.layout.generators.drvslice import DRIVER as _D  # noqa: E402
+
+DRIVER_HN, DRIVER_HP = _D["hn"], _D["hp"]
 
 LEGS = 8
 DV = 0.02                     # V: half the forced PAD sweep around the operating point
@@ -78,6 +81,47 @@ def legs_r(wn: float, wp: float, corner: str, legs: int = LEGS) -> dict[str, flo
         v = ngspice(f"r_{mode}_{wn}_{wp}_{corner}", lines, prints, OUT)
         out[mode] = 2 * DV / abs(v["i2"] - v["i1"])
     return out
+
+
+# Part 3 (a design study, not drawn): a series rppd per leg between the stacks' common drain
+# node and PAD, to make the leg linear. Per candidate (stack width scale, rppd w x l), the
+# slope resistance at each code's own operating point into 50 ohm to VDD/2, as
+# flintmux.verify.driverbench measures the drawn slice ("up_op"/"down_op").
+RES_SECTION = {"typ_1p20V_25C": "res_typ", "slow_1p08V_125C": "res_wcs", "fast_1p32V_m40C": "res_bcs"}
+RPPD = [(1.0, 0.0, 0.0), (2.0, 1.0, 0.5), (2.0, 0.8, 0.5), (2.5, 0.8, 0.5), (3.0, 0.7, 0.5)]   # (scale, w um, l um)
+
+
+def op_table(scale: float, rw: float, rl: float, corner: str) -> dict[str, list[float]]:
+    c = CORNERS[corner]
+    vdd = c["vdd"]
+    lines = [_lib(corner), f".lib '{kit_root() / 'libs.tech/ngspice/models/cornerRES.lib'}' {RES_SECTION[corner]}",
+             f".temp {c['temp']}", f"Vdd vdd 0 {vdd}", "Vdn dn 0 0", "Venb enb 0 0",
+             f"Vpad pf 0 {vdd / 2}", "Rsw pad pf 1e12", f"Vmid mid 0 {vdd / 2}", "Rt pad mid 50"]
+    for k in range(LEGS):
+        node = f"o{k}" if rw else "pad"
+        lines += [ln.replace("XMND", "XMND").replace(" pad ", f" {node} ", 1) for ln in
+                  leg_lines(k, round(DRIVER_HN * scale, 3), round(DRIVER_HP * scale, 3))]
+        lines[-4:] = [ln.replace(" en ", f" en{k} ") for ln in lines[-4:]]
+        lines[-2:] = [ln.replace(" enb ", f" enb{k} ") for ln in lines[-2:]]
+        lines += [f"Ven{k} en{k} 0 0", f"Venb{k} enb{k} 0 {vdd}"]
+        if rw:
+            lines.append(f"XR{k} o{k} pad 0 rppd w={rw}u l={rl}u")
+    prints = []
+    for way, dn in (("up", 0.0), ("down", vdd)):
+        prints.append(f"alter vdn dc={dn}")
+        for kk in range(1, LEGS + 1):
+            for j in range(LEGS):
+                prints += [f"alter ven{j} dc={vdd if j < kk else 0}", f"alter venb{j} dc={0 if j < kk else vdd}"]
+            prints += ["alter rsw = 1e12", "alter rt = 50", "op", f"let va = v(pad) - {DV}", f"let vb = v(pad) + {DV}",
+                       "set opa = $&va", "set opb = $&vb", "alter rsw = 1e-3", "alter rt = 1e12",
+                       f"dc vpad $opa $opb {DV * 0.999:.6g}", "let ip = i(vpad)",
+                       f"let r_{way}_{kk} = {2 * DV * 0.999:.6g} / abs(ip[2] - ip[0])", f"print r_{way}_{kk}"]
+    v = ngspice(f"op_{scale}_{rw}_{rl}_{corner}", lines, prints, OUT)
+    return {w: [v[f"r_{w}_{kk}"] for kk in range(1, LEGS + 1)] for w in ("up", "down")}
+
+
+def best_op_code(t: dict[str, list[float]], target: float = R_TARGET) -> tuple[float, int]:
+    return min((max(abs(t[w][k] / target - 1) for w in t), k + 1) for k in range(LEGS))
 
 
 def code_of(p: dict[str, float], target: float = R_TARGET, tol: float = 0.10) -> str:
@@ -134,10 +178,35 @@ CHAINS = {     # per inverter (NMOS fingers, finger um, PMOS fingers, finger um)
 }
 
 
+def rppd_rows() -> list[str]:
+    rows = ["", "## Series rppd per leg (a design study; not drawn)", "",
+            "The drawn legs are MOS only, and their slope resistance at each code's own operating point "
+            "(into 50 ohm to VDD/2) spreads far wider than 1/k (reports/driver_impedance.toml, up_op/down_op): "
+            "no code lands within 10 % of 50 ohm (reports/unmet.toml). Here each leg's stacks (widths x scale) "
+            "meet at a node that reaches PAD through an rppd (kit model, res_typ / res_wcs / res_bcs); the "
+            "cell is the best code's worse direction off 50 ohm (legs on).", "",
+            "| stacks x | rppd w x l um | " + " | ".join(f"{k.split('_')[0]} best code" for k in CORNERS) + " |",
+            "|---|---|" + "---|" * len(CORNERS)]
+    for scale, rw, rl in RPPD:
+        cells = []
+        for k in CORNERS:
+            e, code = best_op_code(op_table(scale, rw, rl, k))
+            cells.append(f"{e * 100:.0f} % ({code} legs)")
+        rows.append(f"| {scale:g} | {f'{rw:g} x {rl:g}' if rw else 'none (as drawn)'} | " + " | ".join(cells) + " |")
+        print(rows[-1], flush=True)
+    rows += ["", "With an rppd of about 0.8 x 0.5 um per leg and stacks twice as wide, every corner has a code "
+             "within 10 % at its own operating point (the legs become nearly linear: R(k) ~ R_leg / k). The "
+             "price: twice the leg gate capacitance on DN (a pre-driver twice as large, slower DN edges, more "
+             "energy per bit) and the rppd layers (GatPoly, PolyRes, SalBlock, EXTBlock, pSD) in each leg. "
+             "The next step for item 6, not taken in this slice."]
+    return rows
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bench.driver_sizing", description=__doc__.splitlines()[0])
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "driver_sizing.md")
     ap.add_argument("--legs-only", action="store_true")
+    ap.add_argument("--no-rppd", action="store_true", help="skip the series-rppd study")
     a = ap.parse_args(argv)
     from flintmux.layout.generators.drvslice import DRIVER
     corners = list(CORNERS)
@@ -182,6 +251,8 @@ def main(argv=None) -> int:
                  "heavy load) and DN edges about 76 ps typ; 2-8-32 buys ~14 ps on DN for a third more input "
                  "capacitance and pre-driver energy, and DN is not what limits the pad (the pad's own "
                  "capacitance into 25 ohm and the serialiser are: reports/driver.md)."]
+    if not a.legs_only and not a.no_rppd:
+        rows += rppd_rows()
     rows += ["", "Schematic vs extracted: the impedance table of the drawn slice "
              "(reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's "
              "eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and "

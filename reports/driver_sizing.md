@@ -33,4 +33,18 @@ DIN (30 ps edges) -> three inverters -> DN -> eight legs (chosen widths, all on)
 
 Chosen 1.5-6-24: DIN about 10 fF (a flintmux_sermux_2 drives 40 fF in the eye bench's heavy load) and DN edges about 76 ps typ; 2-8-32 buys ~14 ps on DN for a third more input capacitance and pre-driver energy, and DN is not what limits the pad (the pad's own capacitance into 25 ohm and the serialiser are: reports/driver.md).
 
+## Series rppd per leg (a design study; not drawn)
+
+The drawn legs are MOS only, and their slope resistance at each code's own operating point (into 50 ohm to VDD/2) spreads far wider than 1/k (reports/driver_impedance.toml, up_op/down_op): no code lands within 10 % of 50 ohm (reports/unmet.toml). Here each leg's stacks (widths x scale) meet at a node that reaches PAD through an rppd (kit model, res_typ / res_wcs / res_bcs); the cell is the best code's worse direction off 50 ohm (legs on).
+
+| stacks x | rppd w x l um | typ best code | slow best code | fast best code |
+|---|---|---|---|---|
+| 1 | none (as drawn) | 15 % (4 legs) | 12 % (6 legs) | 20 % (3 legs) |
+| 2 | 1 x 0.5 | 9 % (5 legs) | 7 % (6 legs) | 9 % (5 legs) |
+| 2 | 0.8 x 0.5 | 6 % (6 legs) | 5 % (7 legs) | 9 % (6 legs) |
+| 2.5 | 0.8 x 0.5 | 5 % (6 legs) | 9 % (7 legs) | 9 % (5 legs) |
+| 3 | 0.7 x 0.5 | 10 % (6 legs) | 4 % (7 legs) | 2 % (6 legs) |
+
+With an rppd of about 0.8 x 0.5 um per leg and stacks twice as wide, every corner has a code within 10 % at its own operating point (the legs become nearly linear: R(k) ~ R_leg / k). The price: twice the leg gate capacitance on DN (a pre-driver twice as large, slower DN edges, more energy per bit) and the rppd layers (GatPoly, PolyRes, SalBlock, EXTBlock, pSD) in each leg. The next step for item 6, not taken in this slice.
+
 Schematic vs extracted: the impedance table of the drawn slice (reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and Magic extracts capacitance only, so only the transient figures (reports/driver.md) move.
