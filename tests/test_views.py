@@ -136,7 +136,8 @@ def test_make_build_keeps_committed_views_and_lef_check_sees_a_template_change(t
     """In a copy of the repository with the template's rail_width 0.44 -> 0.40: `make build`
     leaves cells/ and lib/ untouched, and the LEF check then fails for every cell."""
     repo = tmp_path / "repo"
-    for f in ("flintmux", "template", "cells", "lib"):
+    # reports/: the slice datasheets and the Monte Carlo section read measured data from it
+    for f in ("flintmux", "template", "cells", "lib", "reports"):
         shutil.copytree(ROOT / f, repo / f, ignore=shutil.ignore_patterns("__pycache__"))
     for f in ("Makefile", "requirements.txt"):
         shutil.copy2(ROOT / f, repo / f)
