@@ -289,6 +289,8 @@ thesis flip-flop bench (Table 4.4 shape), the PRBS7 eye bench, the routed block,
 the serialiser sizing sweep (`python -m bench.sermux_sizing`, reports/sermux_sizing.md)
 and its wiring budget (`python -m bench.sermux_wiring`, reports/sermux_wiring.md: which extracted
 nets' capacitance costs the rate, and the rate at every wiring capacitor scaled x0.5 / x0.4 / x0),
+the serialiser topology study (`python -m bench.sermux_alt`, candidate CDLs in `bench/sermux_alt/`,
+reports/sermux_sizing.md section 4: other topologies at schematic level and drawn from the stage blocks),
 the Liberty in context (`python -m bench.in_context`, reports/liberty_in_context.md: cells
 behind a real kit inverter against their Liberty at the pin slew it produces, ours and the
 kit's), and where the characterization time goes (reports/char_speed.md).

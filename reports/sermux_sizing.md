@@ -107,3 +107,71 @@ Drawn and Magic-extracted (x1 unless noted), at the first rates above the earlie
 | x2 (odrv 3 fingers, P 0.8, chosen) | 0.66 | 46.2 | 0.50 | 106.5 |
 
 These points were drawn with the Metal1 output bars of the latch clock inverters at minimum width, which breaks V1.c1; the landed cell keeps them full width (DRC 0), and its figures are reports/eye.md's (x1 typ 6 Gb/s 0.78 UI, DDJ 27.4 ps; slow 4 Gb/s 0.66 UI). Bigger than 6 / 12 fingers gained little at the schematic and costs CK pin capacitance and energy; the first inverter must be about half the second (4 / 12 leaves -7 ps of D0/D1 mismatch). The schematic still opens the goal rates (0.81 / 0.83 UI); the extracted cell reaches 6 / 3 Gb/s: the gap is the latch, mux-node and splitter wiring (reports/eye.md).
+
+## 4. Other topologies (this session): schematic, then drawn from the stage blocks
+
+The library cell was not changed: no candidate below beat it once drawn. Candidates are hand CDLs in
+bench/sermux_alt/ (not library cells); each is measured at the goal rates with this bench's schematic
+mode, and two of them drawn from the stage blocks (generators/blocks.py compose, the library cell's
+drawing style), LVS-matched to their CDL (tests/test_sermux_alt.py), Magic-extracted and run through
+the same eye bench by bench/sermux_alt.py. The kit's model card computes junction areas for a schematic
+device that gives none (sg13g2_moslv_mod.lib: as = 0 -> from w, ng), so these schematic figures
+already carry diffusion capacitance; what the drawn cell adds is wiring and its own diffusion shapes.
+
+    python -m bench.sermux_sizing --cdl bench/sermux_alt/flintmux_sermux_<v>.cdl --subckt flintmux_sermux_<v> --point ""
+    python -m bench.sermux_sizing --point ""                                    (the library cell's CDL)
+    python -m bench.sermux_alt --variant t6 --points typ:6,typ:7,typ:8,slow:4,slow:5 --scale 0,0.3,0.5 \
+        --drop CK+CKB+CKD+yn+yb+lb0+lb1 --drop CKB+CKD+yn+yb+lb0+lb1
+    python -m bench.sermux_alt --variant cinv --points typ:2,typ:6,slow:2,slow:4
+    python -m bench.sermux_alt --variant t7 --points typ:5,typ:6,slow:3,slow:4
+
+Schematic (PRBS7 eye, 10 fF + kit inv_2):
+
+| candidate (bench/sermux_alt/) | devices | typ 8 Gb/s: eye W UI | DDJ ps | slow 5 Gb/s: eye W UI | DDJ ps |
+|---|---|---|---|---|---|
+| library cell (CK input buffer, di, C2MOS latches, lf, TG mux, odrv) | 50 (multi-finger) | 0.81 | 17.0 | 0.83 | 23.7 |
+| **t6**: the same latches and TG mux, no CK buffer, no data inverters, yn -> yb -> Y | 44 | **0.84** | 13.1 | **0.86** | 19.3 |
+| t6, odrv P 2.6 um | 44 | 0.84 | 12.3 | 0.88 | 18.2 |
+| t6, ckd 0.9 / 1.25 | 44 | 0.86 | 12.4 | 0.88 | 17.0 |
+| t6, lf 2.2 / 3.3 | 44 | 0.86 | 11.8 | 0.86 | 17.4 |
+| t7: t6 with keeper feedback inverters, lf 2 x 0.64 / 0.90 (one mux block) | 48 | 0.83 | 15.2 | 0.84 | 22.7 |
+| cinvshared: C2MOS latches on CK / CKB, clocked-inverter mux legs fed by the storage nodes | 36 | 0.78 | 20.5 | 0.80 | 33.1 |
+| cinv: the same, per-latch clock complements | 56 | 0.73 | 27.8 | 0.73 | 43.1 |
+| sections: two mux2ti-style latches + a mux2tg-style mux, minimum sizes | 34 | 0.25 | 83.6 | 0.28 | 126.2 |
+
+Other schematic findings (exploratory runs on variants of these CDLs, not committed): CKD must come
+through the always-on transmission gate (t6 with CKD = CK: 0.77 / 0.80); one latch input block instead
+of two costs about 0.08 UI at 8 Gb/s typ; a jam (unclocked weak) keeper on the storage node gave bit
+errors.
+
+Drawn from the stage blocks and extracted:
+
+| candidate | sites | wiring, largest nets (fF) | typ: max open rate | slow | fJ/bit at 6 Gb/s typ |
+|---|---|---|---|---|---|
+| library cell (reports/eye.md) | 81 | CK 25, CKB 8, ckl 5-6, latch nodes 5-6 | 6 Gb/s (0.78 UI) | 3.5 Gb/s | 159 |
+| t6 | 49 | CK 15, l0 / l1 6, lb0 5, CKB / CKD / ckl 4-5, yn 4 | 6 Gb/s (0.70 UI; 7 shut) | shut at 4 | 49 |
+| t7 | 54 | CK 16, l0 / l1 8-9, CKB 6, CKD 6 | 5 Gb/s (0.80 UI; 6 shut) | shut at 4 | 50 |
+| cinv | 56 | CK 18, l1 13, l0 10, CKB 7, CKD 6 | 2 Gb/s (0.91 UI; 6 shut) | 2 Gb/s (0.84 UI; 4 shut) | 51 |
+
+t6 with its extracted capacitors edited (junctions and devices as drawn):
+
+| t6 wiring | typ 6 | typ 7 | typ 8 | slow 4 | slow 5 |
+|---|---|---|---|---|---|
+| as drawn (x1) | 0.70 UI | shut | shut | shut | shut |
+| x0.5 | 0.84 | 0.78 | shut | 0.84 | shut |
+| x0.3 | 0.88 | 0.83 | **0.70** | 0.86 | **0.70** |
+| x0 | 0.91 | 0.88 | **0.84** | 0.89 | **0.86** |
+| none on CK, CKB, CKD, yn, yb, lb0, lb1 | 0.91 | 0.86 | **0.80** | 0.89 | **0.80** |
+| none on CKB, CKD, yn, yb, lb0, lb1 (CK kept) | 0.91 | 0.81 | 0.22 | 0.89 | shut |
+
+So t6 is faster than the library cell in itself (with ideal wires 0.86 UI at 5 Gb/s slow, where the
+library cell's drawn devices give 0.73, reports/sermux_wiring.md) and costs a third of its energy (25-50
+fJ/bit) and fewer than two thirds of its sites; but the stage blocks' full-height bars and Metal2 tracks
+put 4-6 fF on every net, and t6 reaches the goal only with about 0.3 x that wiring, or with the CK net,
+the splitter pair, the mux and output nets all local. Without the CK input buffer the CK pin net matters
+most (keeping its wiring alone takes 8 Gb/s typ from 0.80 to 0.22 UI). The next step for issue 12 is
+therefore a hand-placed t6 (as generators/mux2tg.py draws the plain mux): splitter, TG pair, lb0 / lb1
+and the two output inverters in one diffusion with Metal1 only, the latches beside it with the CK pin
+on one short bar. Merging lb0 / lb1 into one block (t7) alone did not help: the latch nodes then ran
+further (8-9 fF). The clocked-inverter mux candidates lose already at schematic level.
+
