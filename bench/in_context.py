@@ -121,9 +121,12 @@ def ramp_deck(subjects, short: str, kit_file: Path, slews: dict) -> tuple[str, l
     return "\n".join(lines) + "\n", []
 
 
+LIBERTY_ROOT = ROOT      # where our cells/<cell>/<cell>_<corner>.lib are read (--liberty-root)
+
+
 def liberty_for(subj, corner: str) -> Path:
     if subj.kind == "ours":
-        return ROOT / "cells" / subj.cell / f"{subj.cell}_{corner}.lib"
+        return LIBERTY_ROOT / "cells" / subj.cell / f"{subj.cell}_{corner}.lib"
     return KIT_REF / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
@@ -206,7 +209,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bench.in_context", description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default="typ", help="comma-separated: typ,slow,fast")
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "liberty_in_context.md")
+    ap.add_argument("--liberty-root", type=Path, default=ROOT,
+                    help="root of our cells/<cell>/<cell>_<corner>.lib (default: the repository; e.g. "
+                         "build/views after python -m flintmux.char, to judge a new characterization)")
     a = ap.parse_args(argv)
+    global LIBERTY_ROOT
+    LIBERTY_ROOT = a.liberty_root.resolve()
     t = time.monotonic()
     res = run(a.corners.split(","))
     md = markdown(res, time.monotonic() - t)

@@ -42,3 +42,10 @@ export POST_CTS_TCL      = $(BLOCK_DIR)post_cts.tcl
 # The resizer's post-GRT repair tried to buffer an input port (RSZ-3009, fails);
 # nothing in this hand-built block is for the resizer to change.
 export SKIP_INCREMENTAL_REPAIR = 1
+# The global-route step already ran pin_access (ORFS's global_route.tcl) and saved the access
+# points in 5_1_grt.odb; without -no_pin_access detailed_route computes them again (41 CPU-s
+# for this block, half of the routing time). These are ORFS's default arguments
+# (DETAILED_ROUTE_END_ITERATION 64, -verbose 1, -drc_report_iter_step 5) plus that flag;
+# measured on 5_1_grt.odb: the same violation count per iteration (26 7 4 1 1 0), 18 s
+# instead of 72 s.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
