@@ -67,7 +67,7 @@ def report() -> str:
          "- Bias cell: VCTRL on an input NMOS (0.5 um x L 1 um) whose current a diode PMOS turns into VBP; "
          "a PMOS mirror copies it into a diode NMOS, which makes VBN. Diodes and mirror are the tunable "
          "cell's starving devices (1:1), so each starved stage carries the input device's current both "
-         "ways (rise and fall balanced: stage In / Ip within ~20 % over the range). 6 CoreSites.",
+         "ways (rise and fall close: stage In / Ip within 30 % over the range). 6 CoreSites.",
          "- Sizing: `python -m bench.tunable_sizing --final` (reports/tunable_final.md, schematic); the "
          "first sizing round (reports/tunable_sizing.md) mirrored through long-L diodes, whose currents "
          "into the L 0.13 um starving devices were 4-5x apart between NMOS and PMOS.",
@@ -98,7 +98,7 @@ def report() -> str:
           "same deck (+60 %). The starved nodes are light (next gate ~1.3 fF), so their wiring (the chain's "
           "Metal2 tracks and output columns, ~0.5-1 fF each, partly Miller-coupled to the neighbouring "
           "chain node) and the drawn drain areas weigh heavily. VBP was moved to the top Metal2 track, away "
-          "from the chain tracks (it had 0.6-0.8 fF to each chain node): 587 -> 558 ps.", "",
+          "from the chain tracks (it had 0.4-0.8 fF to each chain node): 587 -> 558 ps.", "",
           "## Bias cell DC figures (extracted; VBN, VBP V; IDD, stage currents uA)", "",
           "IDD: the bias cell's supply current. Stage In / Ip: the current a starving NMOS / PMOS of the "
           "tunable cell carries at VBN / VBP with VDD/2 across it (bench devices). tests/test_cells.py "

@@ -125,7 +125,7 @@ def route(c: RowCell, y: dict, blocks) -> None:
     n_up = sum(1 for t in tr if t > y["ya"])
     # chain nets on the second and third upper tracks (as generators/dly.py), VBP on the
     # top track: a track apart from the chain, whose edges would otherwise couple into
-    # the bias node and load the starved nodes (extracted: ~0.6-0.8 fF per node to VBP on
+    # the bias node and load the starved nodes (extracted: 0.4-0.8 fF per node to VBP on
     # the track between them)
     chain, vbp, low = tr[1:3], tr[n_up - 1:n_up], tr[n_up:]
     v, e, ec = R["V1.a"] / 2, R["V1.c"], R["V1.c1"]
