@@ -47,16 +47,27 @@ def _cmd_lvs(cells) -> int:
 def _cmd_sim(cells) -> int:
     from flintmux.layout.build import BUILD, build_cell
     from flintmux.verify.funcsim import functional_check
+    from flintmux.verify import biasdc
     from flintmux.verify.kit import extract
     bad = 0
     for s in cells:
+        if not s.outputs:
+            # no logic (a bias cell): its stated DC test against its datasheet figures
+            for corner in ("typ", "slow", "fast"):
+                probs = biasdc.compare_dc(biasdc.bias_dc(s, corner, workdir=BUILD / "sim" / s.name / "dc"),
+                                          biasdc.load()[s.name][biasdc.corner_name(corner)])
+                bad += bool(probs)
+                print(f"[sim]   {s.name:24s} {corner:4s} DC " + ("matches the datasheet" if not probs else "; ".join(probs)))
+            continue
         net = extract(s.name, build_cell(s), BUILD / "ext" / s.name)
         for corner in ("typ", "slow"):
             vectors, warmup = s.sim_vectors()
+            hold = (biasdc.hold(s, corner, workdir=BUILD / "sim" / s.name / f"bias_{corner}")
+                    if s.bias and s.bias.cell != s.name else None)
             r = functional_check(cell=s.name, spice_path=net, verilog_path=s.verilog,
                                  inputs=list(s.inputs), outputs=list(s.outputs), corner=corner,
                                  workdir=BUILD / "sim" / s.name / corner, vectors=vectors,
-                                 warmup=warmup)
+                                 warmup=warmup, hold=hold)
             bad += not r.ok
             print(f"[sim]   {s.name:24s} {corner:4s} {r.message}")
     return 1 if bad else 0
