@@ -211,7 +211,7 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
     from flintmux.char.core import Characterizer, Ngspice, drive_factor, prepare
     if samples < 2:
         raise ValueError(f"samples must be >= 2 (got {samples})")
-    root = root or mc_root()
+    root = (root or mc_root()).resolve()      # Magic needs absolute paths
     t0 = time.monotonic()
     netlist = netlist or prepare(spec, root)
     load = round(LOAD_X1_PF * drive_factor(spec), 6)
@@ -353,7 +353,11 @@ def write_md(path: Path, rows: list[dict], runs: list[dict]) -> None:
              "`mc_sg13g2_lv_pmos_muew` lacks a comma (`gauss(sg13g2_lv_pmos_muew_norm, 0.0235  num_sigmas)`); "
              "ngspice then draws nothing for it (checked: such a parameter stays at its mean over draws), "
              "so the PMOS mobility factor muew (one-sigma 0.0235 of 1.052, ~2.2 %) does not vary. The "
-             "typ sigmas here lack that term.", "",
+             "typ sigmas here lack that term. What it is worth: `python -m bench.mc_kit_comma --samples 300 "
+             "CELL` reruns a cell with a copy of the file with the comma added (build/ only): 300 draws, "
+             "seed 16, flintmux_dly2_1 A -> X sigma rise / fall 14.46 / 19.67 ps as shipped, 14.55 / 19.17 "
+             "with the comma; flintmux_mux2tg_1 6.46-9.22 against 6.61-9.75 ps over its six arc edges: within "
+             "the sampling noise of 300 draws (sigma's standard error ~4 %), so the missing term is small.", "",
              f"Seeds: {', '.join(str(s) for s in seeds)}. Runs (one ngspice process per cell and corner, "
              "on one core):", "",
              "| cell | corner | mode | samples | seed | seconds |", "|---|---|---|---|---|---|"]
