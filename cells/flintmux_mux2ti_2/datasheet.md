@@ -54,6 +54,12 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 - Leakage (mean over input states): 233.8 pW typ, 1322.0 pW slow. Internal energy tables are in the Liberty.
 
+## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
+| arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
+|---|---|---|---|---|
+| A0 -> X | 164.7 / 192.0 | 12.30 / 10.30 (36.9 / 30.9) | 255.2 / 291.0 | 5.95 / 5.01 (17.9 / 15.0) |
+| A1 -> X | 162.3 / 195.0 | 12.01 / 10.65 (36.0 / 31.9) | 250.9 / 297.0 | 5.52 / 5.00 (16.6 / 15.0) |
+| S -> X | 141.6 / 163.0 | 9.45 / 9.77 (28.3 / 29.3) | 217.4 / 247.2 | 4.65 / 3.92 (14.0 / 11.8) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -54,6 +54,12 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 - Leakage (mean over input states): 354.0 pW typ, 1931.0 pW slow. Internal energy tables are in the Liberty.
 
+## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 40 fF, post-layout; reports/mc.md)
+| arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
+|---|---|---|---|---|
+| A0 -> X | 216.2 / 262.6 | 17.47 / 15.65 (52.4 / 47.0) | 335.2 / 398.4 | 7.86 / 6.79 (23.6 / 20.4) |
+| A1 -> X | 214.2 / 266.3 | 17.47 / 15.28 (52.4 / 45.8) | 330.7 / 403.5 | 7.30 / 6.93 (21.9 / 20.8) |
+| S -> X | 193.6 / 233.6 | 14.93 / 14.50 (44.8 / 43.5) | 297.8 / 353.8 | 6.68 / 6.10 (20.0 / 18.3) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

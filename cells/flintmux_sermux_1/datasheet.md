@@ -59,6 +59,12 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 - Claimed rate: 6 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
 - Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
+## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
+| arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
+|---|---|---|---|---|
+| CK -> Y (D1 slot) | 233.6 / 240.8 | 12.34 / 15.44 (37.0 / 46.3) | 362.0 / 374.5 | 4.42 / 4.08 (13.3 / 12.2) |
+| CK -> Y (D0 slot) | 234.1 / 232.8 | 13.91 / 15.84 (41.7 / 47.5) | 366.0 / 361.4 | 4.35 / 3.96 (13.1 / 11.9) |
+| D0 - D1 slot mismatch | 0.5 / -8.0 | 3.86 / 3.17 (11.6 / 9.5) | 3.9 / -13.1 | 6.13 / 4.89 (18.4 / 14.7) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -59,6 +59,12 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 - Claimed rate: 5 Gb/s typ, 3 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
 - Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
+## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
+| arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
+|---|---|---|---|---|
+| CK -> Y (D1 slot) | 258.4 / 264.1 | 13.72 / 17.21 (41.1 / 51.6) | 401.6 / 410.5 | 4.68 / 4.45 (14.0 / 13.3) |
+| CK -> Y (D0 slot) | 259.7 / 256.1 | 14.97 / 17.59 (44.9 / 52.8) | 405.8 / 397.2 | 5.05 / 4.58 (15.2 / 13.7) |
+| D0 - D1 slot mismatch | 1.3 / -8.0 | 4.32 / 3.58 (13.0 / 10.7) | 4.2 / -13.3 | 6.11 / 5.37 (18.3 / 16.1) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
