@@ -1,7 +1,8 @@
 """The Monte Carlo machinery (flintmux.char.mc, issue 16 phase 2) on one small cell: the kit's
 statistical sections vary the delay, the spread is stable between two seeds, agrees with the
 committed full run (reports/mc.toml, what the datasheets show), a seed reproduces its draws,
-and the same run on the nominal section fails the check (sigma 0)."""
+and the same run on the nominal section fails the check (sigma 0). Every committed run is of
+the cell as drawn now (netlist digest), and a changed layout is caught."""
 from __future__ import annotations
 
 import math
@@ -86,3 +87,31 @@ def test_combined_section_is_built_from_the_kit():
     assert any(ln.startswith(".param sg13g2_lv_pmos_ctl_norm") for ln in lines)
     with pytest.raises(Exception, match="only around"):
         mc.model_lines("process+mismatch", "slow_1p08V_125C")
+
+
+@pytest.fixture(scope="module")
+def digests():
+    from flintmux.layout.library import CELLS
+    _, runs = mc.read_toml(ROOT / mc.REPORT_TOML)
+    return {n: mc.current_digest(CELLS[n], ROOT_MC / "digest") for n in sorted({r["cell"] for r in runs})}
+
+
+def test_committed_runs_are_of_todays_layouts(digests):
+    """reports/mc.toml (and the datasheets' sigma) describe the cells as drawn now."""
+    _, runs = mc.read_toml(ROOT / mc.REPORT_TOML)
+    assert runs
+    bad = mc.stale_runs(runs, digests.__getitem__)
+    assert not bad, "\n".join(bad)
+
+
+def test_changed_layout_makes_its_runs_stale(digests):
+    """The check can fail: flintmux_dly2_1 drawn with a wider first-stage NMOS extracts to
+    another netlist, and its committed runs are reported stale (the others are not)."""
+    import dataclasses
+    spec = get(CELL)
+    st = [tuple(s) for s in spec.params["stages"]]
+    wider = dataclasses.replace(spec, params={**spec.params, "stages": [(st[0][0] + 0.1,) + st[0][1:]] + st[1:]})
+    changed = mc.current_digest(wider, ROOT_MC / "digest_changed")
+    _, runs = mc.read_toml(ROOT / mc.REPORT_TOML)
+    bad = mc.stale_runs(runs, lambda n: changed if n == CELL else digests[n])
+    assert len(bad) == 2 and all(b.startswith(CELL) for b in bad), bad

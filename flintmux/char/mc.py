@@ -39,6 +39,7 @@ with --commit, else build/mc/; per-sample figures in build/mc/<cell>/<corner>/sa
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import re
 import statistics
@@ -125,6 +126,33 @@ def model_lines(mode: str, corner: str) -> list[str]:
     if mode == "process+mismatch":
         return combined_section(base)
     raise FlowError(f"unknown Monte Carlo mode {mode!r}; one of {', '.join(MODES)}")
+
+
+def netlist_digest(dut: Path) -> str:
+    """The first 16 hex digits of the SHA-256 of a simulated netlist (the Characterizer's
+    canonical dut.spice: the same bytes for the same layout, core.canonical_netlist), kept
+    with each run so a check can tell a run of an older layout."""
+    return hashlib.sha256(dut.read_bytes()).hexdigest()[:16]
+
+
+def current_digest(spec, root: Path) -> str:
+    """The digest of `spec`'s netlist as its generator draws it now (extracted under `root`)."""
+    from flintmux.char.core import canonical_netlist, prepare
+    from flintmux.verify.funcsim import rewrite_spice
+    text, _ = rewrite_spice(prepare(spec, root.resolve()).read_text())
+    return hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16]
+
+
+def stale_runs(runs: list[dict], digest) -> list[str]:
+    """One line per committed run whose cell's netlist today (`digest(cell name)`) is not the
+    one the run simulated."""
+    out = []
+    for r in runs:
+        now = digest(r["cell"])
+        if r.get("netlist") != now:
+            out.append(f"{r['cell']} {r['corner']}: Monte Carlo ran on netlist {r.get('netlist')}, the layout "
+                       f"extracts to {now} now; rerun `make mc MC_CELLS={r['cell']}` and regenerate its datasheet")
+    return out
 
 
 # ------------------------------------------------------------- statistics ----
@@ -256,6 +284,7 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
     _write_samples(work / "samples.csv", keys, series)
     return dict(cell=spec.name, corner=corner, mode=mode, samples=samples, seed=seed,
                 slew_ns=SLEW_NS, load_pf=load, seconds=time.monotonic() - t0,
+                netlist=netlist_digest(ch.workdir / "dut.spice"),
                 arcs=[dict(arc=k[0], edge=k[1], nominal=nom[k], **vars(Stat.of(series[k]))) for k in keys])
 
 
@@ -297,10 +326,12 @@ def _toml_value(v) -> str:
 def write_toml(path: Path, rows: list[dict], runs: list[dict]) -> None:
     lines = ["# Monte Carlo of delay arcs (issue 16, phase 2): written by `python -m flintmux.char.mc --commit`;",
              "# read by flintmux/views/datasheet.py. Times in ps; sigma is the sample standard deviation.",
-             "# reports/mc.md explains the modes, the point and the commands.", ""]
+             "# reports/mc.md explains the modes, the point and the commands. A run's `netlist` is the digest",
+             "# of the extracted netlist it simulated (mc.netlist_digest); tests/test_mc.py fails on a run",
+             "# whose cell's layout has changed since: rerun `make mc MC_CELLS=<cell>`.", ""]
     for r in sorted(runs, key=lambda r: (r["cell"], r["corner"])):
         lines += ["[[run]]"] + [f"{k} = {_toml_value(r[k])}" for k in ("cell", "corner", "mode", "samples",
-                                                                      "seed", "seconds")] + [""]
+                                                                      "seed", "seconds", "netlist")] + [""]
     for r in rows:
         lines += ["[[arc]]"] + [f"{k} = {_toml_value(r[k])}" for k in _ROW_KEYS] + [""]
     _atomic(path, "\n".join(lines))
@@ -424,7 +455,7 @@ def main(argv=None) -> int:
                 n = a.slow_samples if (c == "slow" and a.slow_samples) else a.samples
                 r = run_cell(spec, SHORT[c], CORNER_MODE[c], n, a.seed)
                 run = dict(cell=spec.name, corner=SHORT[c], mode=CORNER_MODE[c], samples=n, seed=a.seed,
-                           seconds=round(r["seconds"], 1))
+                           seconds=round(r["seconds"], 1), netlist=r["netlist"])
                 rows, runs = merge(rows, runs, rows_of(r), [run])
                 write_toml(toml, _order(rows), runs)           # after every cell: a stop loses one cell
                 write_md(md, rows, runs)

@@ -295,7 +295,9 @@ reports/mc.md and reports/mc.toml, which the datasheets read (regenerate them wi
 and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2"`.
 `make check` (tests/test_mc.py, ~20 s) runs 20 draws of flintmux_dly2_1 at two seeds and
 asserts non-zero sigmas within x2 of each other and of the committed run, a seed
-reproduces its draws, and the nominal section (sigma 0) fails the check.
+reproduces its draws, and the nominal section (sigma 0) fails the check; each committed
+run carries the digest of the netlist it simulated, and the check fails on a cell whose
+layout has changed since (rerun `make mc MC_CELLS=<cell>`, then its datasheet).
 
 ## Reports
 
