@@ -39,6 +39,7 @@ with --commit, else build/mc/; per-sample figures in build/mc/<cell>/<corner>/sa
 from __future__ import annotations
 
 import argparse
+import hashlib
 import math
 import re
 import statistics
@@ -127,6 +128,33 @@ def model_lines(mode: str, corner: str) -> list[str]:
     raise FlowError(f"unknown Monte Carlo mode {mode!r}; one of {', '.join(MODES)}")
 
 
+def netlist_digest(dut: Path) -> str:
+    """The first 16 hex digits of the SHA-256 of a simulated netlist (the Characterizer's
+    canonical dut.spice: the same bytes for the same layout, core.canonical_netlist), kept
+    with each run so a check can tell a run of an older layout."""
+    return hashlib.sha256(dut.read_bytes()).hexdigest()[:16]
+
+
+def current_digest(spec, root: Path) -> str:
+    """The digest of `spec`'s netlist as its generator draws it now (extracted under `root`)."""
+    from flintmux.char.core import canonical_netlist, prepare
+    from flintmux.verify.funcsim import rewrite_spice
+    text, _ = rewrite_spice(prepare(spec, root.resolve()).read_text())
+    return hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16]
+
+
+def stale_runs(runs: list[dict], digest) -> list[str]:
+    """One line per committed run whose cell's netlist today (`digest(cell name)`) is not the
+    one the run simulated."""
+    out = []
+    for r in runs:
+        now = digest(r["cell"])
+        if r.get("netlist") != now:
+            out.append(f"{r['cell']} {r['corner']}: Monte Carlo ran on netlist {r.get('netlist')}, the layout "
+                       f"extracts to {now} now; rerun `make mc MC_CELLS={r['cell']}` and regenerate its datasheet")
+    return out
+
+
 # ------------------------------------------------------------- statistics ----
 @dataclass
 class Stat:
@@ -211,7 +239,7 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
     from flintmux.char.core import Characterizer, Ngspice, drive_factor, prepare
     if samples < 2:
         raise ValueError(f"samples must be >= 2 (got {samples})")
-    root = root or mc_root()
+    root = (root or mc_root()).resolve()      # Magic needs absolute paths
     t0 = time.monotonic()
     netlist = netlist or prepare(spec, root)
     load = round(LOAD_X1_PF * drive_factor(spec), 6)
@@ -256,6 +284,7 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
     _write_samples(work / "samples.csv", keys, series)
     return dict(cell=spec.name, corner=corner, mode=mode, samples=samples, seed=seed,
                 slew_ns=SLEW_NS, load_pf=load, seconds=time.monotonic() - t0,
+                netlist=netlist_digest(ch.workdir / "dut.spice"),
                 arcs=[dict(arc=k[0], edge=k[1], nominal=nom[k], **vars(Stat.of(series[k]))) for k in keys])
 
 
@@ -297,10 +326,12 @@ def _toml_value(v) -> str:
 def write_toml(path: Path, rows: list[dict], runs: list[dict]) -> None:
     lines = ["# Monte Carlo of delay arcs (issue 16, phase 2): written by `python -m flintmux.char.mc --commit`;",
              "# read by flintmux/views/datasheet.py. Times in ps; sigma is the sample standard deviation.",
-             "# reports/mc.md explains the modes, the point and the commands.", ""]
+             "# reports/mc.md explains the modes, the point and the commands. A run's `netlist` is the digest",
+             "# of the extracted netlist it simulated (mc.netlist_digest); tests/test_mc.py fails on a run",
+             "# whose cell's layout has changed since: rerun `make mc MC_CELLS=<cell>`.", ""]
     for r in sorted(runs, key=lambda r: (r["cell"], r["corner"])):
         lines += ["[[run]]"] + [f"{k} = {_toml_value(r[k])}" for k in ("cell", "corner", "mode", "samples",
-                                                                      "seed", "seconds")] + [""]
+                                                                      "seed", "seconds", "netlist")] + [""]
     for r in rows:
         lines += ["[[arc]]"] + [f"{k} = {_toml_value(r[k])}" for k in _ROW_KEYS] + [""]
     _atomic(path, "\n".join(lines))
@@ -353,7 +384,11 @@ def write_md(path: Path, rows: list[dict], runs: list[dict]) -> None:
              "`mc_sg13g2_lv_pmos_muew` lacks a comma (`gauss(sg13g2_lv_pmos_muew_norm, 0.0235  num_sigmas)`); "
              "ngspice then draws nothing for it (checked: such a parameter stays at its mean over draws), "
              "so the PMOS mobility factor muew (one-sigma 0.0235 of 1.052, ~2.2 %) does not vary. The "
-             "typ sigmas here lack that term.", "",
+             "typ sigmas here lack that term. What it is worth: `python -m bench.mc_kit_comma --samples 300 "
+             "CELL` reruns a cell with a copy of the file with the comma added (build/ only): 300 draws, "
+             "seed 16, flintmux_dly2_1 A -> X sigma rise / fall 14.46 / 19.67 ps as shipped, 14.55 / 19.17 "
+             "with the comma; flintmux_mux2tg_1 6.46-9.22 against 6.61-9.75 ps over its six arc edges: within "
+             "the sampling noise of 300 draws (sigma's standard error ~4 %), so the missing term is small.", "",
              f"Seeds: {', '.join(str(s) for s in seeds)}. Runs (one ngspice process per cell and corner, "
              "on one core):", "",
              "| cell | corner | mode | samples | seed | seconds |", "|---|---|---|---|---|---|"]
@@ -420,7 +455,7 @@ def main(argv=None) -> int:
                 n = a.slow_samples if (c == "slow" and a.slow_samples) else a.samples
                 r = run_cell(spec, SHORT[c], CORNER_MODE[c], n, a.seed)
                 run = dict(cell=spec.name, corner=SHORT[c], mode=CORNER_MODE[c], samples=n, seed=a.seed,
-                           seconds=round(r["seconds"], 1))
+                           seconds=round(r["seconds"], 1), netlist=r["netlist"])
                 rows, runs = merge(rows, runs, rows_of(r), [run])
                 write_toml(toml, _order(rows), runs)           # after every cell: a stop loses one cell
                 write_md(md, rows, runs)
