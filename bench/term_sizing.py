@@ -56,14 +56,20 @@ class Sizing:
     f: float = 0.10           # switch share of each leg's resistance at typ
     wu: float = 1.0           # unit rppd width (um)
     wb: float = 10.0          # base rppd width (um): 12 mA worst-case DC at 1.2 mA/um (kit Imax)
+    # wiring allowance per leg (ohm, at typ), modelled as a series resistor here and taken off
+    # the rppd: measured on the first drawn layout's RC extraction (rppd 14.24 / 3.855 um long):
+    # unit leg 4430 ohm extracted vs 4167 designed, base leg 125.3 vs 119.0 (contacts, vias,
+    # the narrow fingers' source/drain, the supply path to the strap; see reports/term_sizing.md)
+    wire_u: float = 263.0
+    wire_b: float = 6.3
 
     def legs(self) -> dict:
         ru, rb = T.R_HALF / self.gs, T.R_HALF / self.gb
         out = {}
-        for name, r, w in (("unit", ru, self.wu), ("base", rb, self.wb)):
-            rres = (1 - self.f) * r
+        for name, r, w, wire in (("unit", ru, self.wu, self.wire_u), ("base", rb, self.wb, self.wire_b)):
+            rres = (1 - self.f) * r - wire
             length = snap((rres - 2 * RZ / w) * (w + XW) / RSH)
-            out[name] = dict(w=w, l=length)
+            out[name] = dict(w=w, l=length, wire=wire)
         # unit switch: two fingers; the base switch is nb units (its share of the base leg the same)
         u = out["unit"]
         u["fn"], u["fp"] = snap(RON_N / (self.f * ru) / 2), snap(RON_P / (self.f * ru) / 2)
@@ -78,12 +84,16 @@ class Sizing:
             f, s_, model = (u["fn"], "VSS", "nmos") if kind == "n" else (u["fp"], "VDD", "pmos")
             return f"{d} {g} {s_} {s_} sg13_lv_{model} w={snap(2 * units * f)}u l={L_SW}u ng={2 * units}"
         nb = b["units"]
-        lines += [f"XRDB PAD ndb VSS rppd w={b['w']}u l={b['l']}u", "XMDB " + sw("n", "ndb", "PD_EN", nb),
-                  f"XRUB PAD nub VSS rppd w={b['w']}u l={b['l']}u", "XMUB " + sw("p", "nub", "PU_EN_B", nb)]
+        lines += [f"XRDB PAD wdb VSS rppd w={b['w']}u l={b['l']}u", f"RWDB wdb ndb {b['wire']:g}",
+                  "XMDB " + sw("n", "ndb", "PD_EN", nb),
+                  f"XRUB PAD wub VSS rppd w={b['w']}u l={b['l']}u", f"RWUB wub nub {b['wire']:g}",
+                  "XMUB " + sw("p", "nub", "PU_EN_B", nb)]
         for i in range(T.BITS):
             m = 2 ** i
-            lines += [f"XRD{i} PAD nd{i} VSS rppd w={u['w']}u l={u['l']}u m={m}", f"XMD{i} " + sw("n", f"nd{i}", f"PD{i}", m),
-                      f"XRU{i} PAD nu{i} VSS rppd w={u['w']}u l={u['l']}u m={m}", f"XMU{i} " + sw("p", f"nu{i}", f"PU_B{i}", m)]
+            lines += [f"XRD{i} PAD wd{i} VSS rppd w={u['w']}u l={u['l']}u m={m}", f"RWD{i} wd{i} nd{i} {u['wire'] / m:g}",
+                      f"XMD{i} " + sw("n", f"nd{i}", f"PD{i}", m),
+                      f"XRU{i} PAD wu{i} VSS rppd w={u['w']}u l={u['l']}u m={m}", f"RWU{i} wu{i} nu{i} {u['wire'] / m:g}",
+                      f"XMU{i} " + sw("p", f"nu{i}", f"PU_B{i}", m)]
         lines += [".ends", ""]
         return "\n".join(lines)
 
@@ -131,11 +141,17 @@ def main(argv=None) -> int:
             f"(code {r['typ_code']}) | {r['pd_codes'][0]}..{r['pd_codes'][1]} / {r['pu_codes'][0]}..{r['pu_codes'][1]} "
             f"| {r['cal_worst'] * 100:+.2f} % ({r['cal_min']:.2f} .. {r['cal_max']:.2f} ohm) |")
         print(rows[-1], flush=True)
-    rows += ["", "Chosen: the middle switch share. A smaller share halves the switches' part of the "
-             "spread but doubles their area (and their drain capacitance); a larger one widens the "
-             "code range the spread needs. Every candidate lands within +-5 % after calibration "
-             "(one step, 2.4 % of nominal, plus the replica's own error); the range keeps at least "
-             "one code spare at each end for the chosen one.", ""]
+    rows += ["", "Each leg carries a series wiring allowance (unit "
+             f"{CHOSEN.wire_u:g} ohm, base {CHOSEN.wire_b:g} ohm at typ) measured on the first drawn layout's RC "
+             "extraction and taken off its rppd, so the schematic reads what the extracted layout reads "
+             "(the datasheet's table is the extracted one). Calibrated error: the worse comparator offset "
+             "(+-2 mV) at every condition; it exceeds half a step where the replica's DC (chord) resistance "
+             "differs from the small-signal one the table states (the switches are not linear resistors), "
+             "largest at the slow-hot corners.", "",
+             "Chosen: F = 0.1. F = 0.05 halves the switches' part of the spread but doubles their gate "
+             "area and finger widths (a 4.8 um PMOS finger row and longer rppd do not fit the 40 um "
+             "slice with both rppd bands); F = 0.15 needs codes beyond the range at the worst corners "
+             "(a code pinned at 0 or 15 cannot land the calibration).", ""]
     a.report.parent.mkdir(parents=True, exist_ok=True)
     a.report.write_text("\n".join(rows))
     return 0

@@ -32,6 +32,7 @@ def sgds():
 
 
 DAMAGED = "flintmux_tieslice_1_m1cut"     # a Metal1 gap of the tie slice closed below M1.b
+DAMAGED_TERM = "flintmux_termslice_1_m1cut"   # issue 19: the same damage in the termination slice
 
 
 @pytest.fixture(scope="module")
@@ -40,12 +41,15 @@ def sdrc(sgds):
     from flintmux.verify.damage import spacing_cut
     bad = OUT / "gds" / f"{DAMAGED}.gds"
     spacing_cut(sgds["flintmux_tieslice_1"], "flintmux_tieslice_1", bad)
-    return run_drc({**sgds, DAMAGED: bad}, OUT / "drc", arrange=column_layout)
+    bad_term = OUT / "gds" / f"{DAMAGED_TERM}.gds"
+    spacing_cut(sgds["flintmux_termslice_1"], "flintmux_termslice_1", bad_term)
+    return run_drc({**sgds, DAMAGED: bad, DAMAGED_TERM: bad_term}, OUT / "drc", arrange=column_layout)
 
 
-def test_slice_drc_catches_a_spacing_cut(sdrc):
-    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(DAMAGED + ":")}
-    assert any(k.endswith(":M1.b") for k in mine), f"the M1.b cut in {DAMAGED} was not reported: {sdrc.by_block}"
+@pytest.mark.parametrize("damaged", [DAMAGED, DAMAGED_TERM])
+def test_slice_drc_catches_a_spacing_cut(sdrc, damaged):
+    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(damaged + ":")}
+    assert any(k.endswith(":M1.b") for k in mine), f"the M1.b cut in {damaged} was not reported: {sdrc.by_block}"
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -23,8 +23,8 @@ module flintmux_termslice_1 (PD_EN, PD0, PD1, PD2, PD3, PU_EN_B, PU_B0, PU_B1, P
 	// with neither half on it floats (z). The resistance per code is in the datasheet.
 	wire pd_on = PD_EN | PD0 | PD1 | PD2 | PD3;
 	wire pu_on = !PU_EN_B | !PU_B0 | !PU_B1 | !PU_B2 | !PU_B3;
-	assign (weak0, highz1) PAD = pd_on ? 1'b0 : 1'bz;
-	assign (highz0, weak1) PAD = pu_on ? 1'b1 : 1'bz;
+	assign (weak0, weak1) PAD = pd_on ? 1'b0 : 1'bz;
+	assign (weak0, weak1) PAD = pu_on ? 1'b1 : 1'bz;
 
 	// Timing
 

@@ -5,7 +5,7 @@
 The kit pad (the template's [slice] io_reference_macro, sg13g2_IOPadOut16mA) is placed
 from the kit's sg13g2_io GDS as it is, at the origin; the column of slices stands beside
 it, one spacing (``GAP_RULE`` beyond the pad's own overhang) to its right, from y = 0 upward, in the order ``ORDER``:
-tap, fill, decap, tie, swing reference, tap. Every second slice is X-mirrored, so each boundary carries one
+tap, fill, decap, tie, swing reference, termination, tap. Every second slice is X-mirrored, so each boundary carries one
 strap shared by the two slices meeting there, the VSS/VDD spines and the VBIAS spine run
 through the whole column, and the fill slice (no ties) sits between tap-carrying slices.
 
@@ -30,7 +30,9 @@ from flintmux.layout.template import Slice, slice_canvas
 from flintmux.verify.kit import copy_kit_cell
 
 ORDER = ("flintmux_tapslice_1", "flintmux_fillslice_1", "flintmux_decapslice_1",
-         "flintmux_tieslice_1", "flintmux_swingrefslice_1", "flintmux_tapslice_1")
+         "flintmux_tieslice_1", "flintmux_swingrefslice_1",
+         "flintmux_termslice_1",          # issue 19
+         "flintmux_tapslice_1")
 TOP = "flintmux_padstack"
 COLUMN = "flintmux_padstack_column"
 # column to pad: the slices' NWell (VDD) and the pad's NWell are different nets, so the kit's
@@ -101,15 +103,19 @@ def column_cdl(out: Path) -> Path:
         if name not in seen:
             seen.append(name)
             parts.append(SLICES[name].cdl.read_text())
-    ports = ["TIE_HI", "TIE_LO", "VBIAS", "VDD", "VSS"]
+    # every slice pin is a column pin (the slices' labels), each once, supplies last
+    ports: dict[str, str] = {}
     inst = []
     for k, name in enumerate(ORDER):
         spec = SLICES[name]
         pins = list(spec.outputs) + list(spec.inputs) + list(spec.analog) + ["VDD", "VSS"]
+        for p in pins[:-2]:
+            ports.setdefault(p, "O" if p in spec.outputs else "I" if p in spec.inputs else "B")
         inst.append(f"X{k} {' '.join(pins)} {name}")
+    ports.update(VDD="B", VSS="B")
     parts.append("\n".join([f"* {COLUMN}: assembled by flintmux.block.padstack from the hand CDLs",
                             f".SUBCKT {COLUMN} {' '.join(ports)}",
-                            "*.PININFO TIE_HI:O TIE_LO:O VBIAS:B VDD:B VSS:B", *inst, ".ENDS", ""]))
+                            "*.PININFO " + " ".join(f"{p}:{d}" for p, d in ports.items()), *inst, ".ENDS", ""]))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(parts))
     return out

@@ -26,12 +26,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from flintmux.layout.tech import kit_root
+from flintmux.layout.template import term
 from flintmux.verify.slicebench import ngspice
 
 CELL = "flintmux_termslice_1"
-BITS = 4
+BITS = term().bits
 CODES = tuple(range(2 ** BITS))
-R_NOM = 50.0                 # ohm: the line's characteristic impedance (a 50 ohm link)
+R_NOM = term().r_nominal     # ohm: the line's characteristic impedance (a 50 ohm link)
 R_HALF = 2 * R_NOM           # each half, so the two in parallel give R_NOM at VDD/2
 R_EXT = R_HALF               # calibration: external precision resistor (0.1 %), one per half
 F_LOW = 1e3                  # Hz: resistance (far below any RC corner)

@@ -8,15 +8,18 @@ The circuit it assumes (per half; the two halves are calibrated one after the ot
 R_EXT is an external precision resistor (0.1 %, one pin) of the half's nominal (2 x 50 ohm);
 the replica is a second termination slice beside the calibration pin (the same layout, so
 the same corner and temperature as the line's slice). A clocked comparator compares V(X)
-with a fraction of VDD from a matched on-chip divider (ratio, not absolute, so it needs no
-reference voltage):
+with VDD/2 from a matched on-chip pair of equal resistors (a ratio, so it needs no reference
+voltage):
 
     pull-down: "R(code) above target"  <=>  V(X) >= VDD * (1 + h) / (2 + h)
     pull-up:   "R(code) above target"  <=>  V(X) <= VDD / (2 + h)
 
-with h = half a step (``HALF_STEP``), so the search lands on the code nearest the target
-rather than the first one below it. A 4-step successive approximation (MSB first) keeps a bit
-while the resistance is still above target; the result is the first code at or below target + h.
+with h = ``TRIP`` = 0 (the trip point at R = R_EXT exactly). A 4-step successive approximation
+(MSB first) keeps a bit while the resistance is still above target; the result is the first code
+at or below target, so the half lands up to one step below R_EXT. The table the datasheet states
+is the small-signal resistance at VDD/2, and the switches make it about 1 % above the replica's
+DC (chord) resistance V/I; the two effects roughly cancel, which is why h = 0 and not half a step
+(tried on the committed sweep: h = +1.2 % gives -0.7 .. +3.7 %, h = 0 gives -1.7 .. +2.5 %).
 Each comparison is one operating point of the replica at that code: ``termbench`` measures V(X)
 at every code (``rep_pd``, ``rep_pu``), and ``sar`` replays the comparator on them, with an
 input offset ``OFFSET`` of either sign (the worse of the two is reported).
@@ -27,11 +30,11 @@ from __future__ import annotations
 
 from flintmux.verify import termbench as T
 
-HALF_STEP = 0.012        # h: half the nominal step (GS = 2.4 % of nominal conductance)
+TRIP = 0.0               # h: the comparator trips at R = R_EXT (1 + h); see the module docstring
 OFFSET = 2e-3            # V: comparator input offset assumed (either sign); 2 mV = ~0.7 % of R
 
 
-def sar(volts: list[float], vdd: float, half: str, offset: float = 0.0, h: float = HALF_STEP) -> int:
+def sar(volts: list[float], vdd: float, half: str, offset: float = 0.0, h: float = TRIP) -> int:
     """The code a 4-bit successive approximation picks from the replica node voltages."""
     def above(code: int) -> bool:
         v = volts[code] + offset

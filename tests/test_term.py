@@ -1,0 +1,283 @@
+"""Termination slice (issue 19): its sizing source, its rppd as the kit recognises them, the
+resistance table of its datasheet against a fresh measurement on the RC-extracted layout
+(within flintmux.verify.termreport.TOLERANCE, strictly falling with the code), the calibration
+landing within +-5 % at every condition; each check shown to fail on a damage.
+
+(kit DRC in a tap column, kit LVS, LEF, datasheet regeneration and XOR: tests/test_slices.py,
+which covers every slice; beside the kit pad: tests/test_padstack.py.)
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.library import get
+from flintmux.layout.tech import LAYERS, kit_root
+from flintmux.layout.template import load as load_template, term
+from flintmux.verify import termbench as T
+from flintmux.verify import termcal, termreport
+from flintmux.verify.kit import run_lvs
+from flintmux.verify.slices import slice_lvs
+from flintmux.verify.unmet import key_read
+from flintmux.views import termsheet
+
+NAME = T.CELL
+OUT = BUILD / "term_test"
+BAND = 0.05                   # calibrated resistance within +-5 % of nominal (issue 19)
+
+
+# ----------------------------------------------------------------- sizing source
+def test_template_is_the_benchs_choice():
+    """The template's [term] numbers are what bench/term_sizing.py computes for its chosen candidate."""
+    from bench.term_sizing import CHOSEN
+    lg, t = CHOSEN.legs(), term()
+    assert (lg["unit"]["w"], lg["unit"]["l"], lg["unit"]["fn"], lg["unit"]["fp"]) == \
+        (t.unit_width, t.unit_length, t.nfinger, t.pfinger), (lg, t)
+    assert (lg["base"]["w"], lg["base"]["l"], lg["base"]["units"]) == (t.base_width, t.base_length, t.base_units)
+    assert t.r_nominal == T.R_NOM and t.bits == T.BITS
+
+
+def test_every_term_key_read():
+    unread = [k for k in load_template()["term"] if not key_read(k)]
+    assert not unread, f"[term] keys nothing reads: {unread}"
+
+
+# ----------------------------------------------------------------- rppd values and the kit LVS
+def kit_rppd() -> tuple[float, float, float]:
+    """(sheet resistance at res_typ, width bias um, end resistance ohm um) from the kit's model files."""
+    models = kit_root() / "libs.tech/ngspice/models"
+    corner = (models / "cornerRES.lib").read_text()
+    rsh = float(re.search(r"\.LIB res_typ\b.*?rsh_rppd\s*=\s*([\d.]+)", corner, re.S).group(1))
+    mod = (models / "resistors_mod.lib").read_text()
+    sub = mod[mod.index(".subckt rppd"):mod.index(".ends rppd")]
+    xw = float(re.search(r"weff=w\+([\d.e-]+)", sub).group(1)) * 1e6
+    rz = float(re.search(r"rzspec=([\d.e-]+)", sub).group(1)) * 1e6
+    return rsh, xw, rz
+
+
+def cdl_resistors(cdl: Path) -> list[dict]:
+    out = []
+    for ln in cdl.read_text().splitlines():
+        f = ln.split()
+        if f and f[0].startswith("R") and "rppd" in f:
+            kv = dict(x.split("=") for x in f if "=" in x)
+            out.append(dict(name=f[0], value=float(f[f.index("rppd") + 1]), w=float(kv["w"].rstrip("u")),
+                            l=float(kv["l"].rstrip("u")), m=int(kv.get("m", 1))))
+    return out
+
+
+def value_problems(cdl: Path, tolerance: float = 0.001) -> list[str]:
+    rsh, xw, rz = kit_rppd()
+    bad = []
+    for r in cdl_resistors(cdl):
+        kit = rsh * r["l"] / (r["w"] + xw) + 2 * rz / r["w"]
+        if abs(r["value"] - kit) > tolerance * kit:
+            bad.append(f"{r['name']}: CDL value {r['value']:g} ohm, kit formula {kit:.1f} ohm for W {r['w']} L {r['l']}")
+    return bad
+
+
+def test_cdl_values_follow_the_kit_formula():
+    spec = get(NAME)
+    assert len(cdl_resistors(spec.cdl)) == 2 * (T.BITS + 1)
+    assert not value_problems(spec.cdl), value_problems(spec.cdl)
+
+
+def test_cdl_value_check_can_fail(tmp_path):
+    bad = tmp_path / "x.cdl"
+    bad.write_text(get(NAME).cdl.read_text().replace("rppd 3487 ", "rppd 3650 ", 1))
+    assert any("RD0" in b for b in value_problems(bad))
+
+
+@pytest.fixture(scope="module")
+def gds():
+    return build_cell(get(NAME), OUT / "gds")
+
+
+@pytest.fixture(scope="module")
+def lvs(gds):
+    return slice_lvs(get(NAME), gds, OUT / "lvs")
+
+
+def extracted_rppd(run_dir: Path) -> list[tuple[float, float, int]]:
+    text = next(run_dir.glob("*_extracted.cir")).read_text().replace("\n+", " ")
+    return sorted((float(m.group(1)), float(m.group(2)), int(m.group(3)))
+                  for m in re.finditer(r" rppd w=([\d.]+)u l=([\d.]+)u ps=\S+ b=\S+ m=(\d+)", text))
+
+
+def test_kit_lvs_recognises_every_rppd(lvs):
+    assert lvs.ok, lvs.message
+    want = sorted((r["w"], r["l"], r["m"]) for r in cdl_resistors(get(NAME).cdl))
+    assert extracted_rppd(lvs.run_dir) == want
+
+
+def test_kit_lvs_catches_a_wrong_rppd_length(gds, tmp_path):
+    spec = get(NAME)
+    cdl = tmp_path / f"{NAME}.cdl"
+    cdl.write_text(spec.cdl.read_text().replace("l=13.22u m=8", "l=13.5u m=8", 1))
+    res = run_lvs(NAME, gds, cdl.resolve(), OUT / "lvs_len")
+    assert not res.ok and "rppd" in res.message, res.message
+
+
+def _cut_head(gds: Path, out: Path) -> Path:
+    """Damage: the GatPoly head of one unit rppd at the PAD side removed (the body loses a port,
+    so the kit no longer extracts it: one unit missing from the MSB leg)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(NAME)
+    li = ly.layer(*LAYERS["GatPoly"])
+    pr = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["PolyRes"])))
+    gp = db.Region(c.shapes(li))
+    # the MSB group: the 1 um bodies of the leftmost pull-down unit group; its first body's upper head
+    units = sorted((p for p in pr.each() if abs(p.bbox().width() * ly.dbu - term().unit_width) < 1e-6),
+                   key=lambda p: (p.bbox().bottom, p.bbox().left))
+    body = units[0].bbox()
+    head = gp.interacting(db.Region(db.Box(body.left, body.top, body.right, body.top + 10))).bbox()
+    c.shapes(li).clear()
+    c.shapes(li).insert(gp - db.Region(head))
+    ly.write(str(out))
+    return out
+
+
+def test_kit_lvs_catches_a_missing_unit(gds, tmp_path):
+    bad = _cut_head(gds, tmp_path / f"{NAME}.gds")
+    res = slice_lvs(get(NAME), bad, OUT / "lvs_unit")
+    assert not res.ok, res.message
+
+
+# ----------------------------------------------------------------- the table against the datasheet
+def check_conditions() -> list[T.Condition]:
+    """typ and, per code, the conditions that give the minimum and the maximum in the committed
+    full sweep (reports/term.toml): the conditions the datasheet's table comes from."""
+    m = termreport.committed()
+    names = {T.TYP.name}
+    conds = m["conditions"]
+    for k in T.CODES:
+        names.add(min(conds, key=lambda n: conds[n]["both"][k]))
+        names.add(max(conds, key=lambda n: conds[n]["both"][k]))
+    by_name = {c.name: c for c in T.CONDITIONS}
+    return [by_name[n] for n in sorted(names)]
+
+
+@pytest.fixture(scope="module")
+def fresh():
+    net, ports = termreport.extracted(OUT)
+    return termreport.measure_all(net, ports, OUT, check_conditions())
+
+
+def fresh_table(fresh: dict) -> dict[str, list[float]]:
+    typ = fresh[T.TYP]
+    both = [m["both"] for m in fresh.values()]
+    return dict(typ=list(typ["both"]), low=[min(b[k] for b in both) for k in T.CODES],
+                high=[max(b[k] for b in both) for k in T.CODES], pd=list(typ["pd"]), pu=list(typ["pu"]),
+                z4g=list(typ["z4g"]))
+
+
+def sheet() -> dict[str, list[float]]:
+    return termsheet.table_rows(get(NAME).folder / "datasheet.md")
+
+
+def test_table_matches_datasheet(fresh):
+    bad = termsheet.compare(fresh_table(fresh), sheet())
+    assert not bad, f"{NAME} datasheet vs a fresh measurement (tolerance {termreport.TOLERANCE:.1%}): {bad[:5]}"
+
+
+def test_resistance_falls_with_every_code(fresh):
+    bad = [p for c, m in fresh.items() for key in ("pd", "pu", "both")
+           for p in T.monotonic_problems(m[key], f"{c.name} {key}")]
+    bad += [p for key in ("typ", "low", "high", "pd", "pu") for p in T.monotonic_problems(sheet()[key], f"datasheet {key}")]
+    assert not bad, bad
+
+
+def test_table_check_can_fail(fresh):
+    s = sheet()
+    s["typ"][5] *= 1.01                       # one value 1 % off
+    assert any("typ code 5" in b for b in termsheet.compare(fresh_table(fresh), s))
+    t = fresh_table(fresh)["typ"]
+    t[7], t[8] = t[8], t[7]                   # two codes out of order
+    assert T.monotonic_problems(t, "typ")
+
+
+def test_missing_unit_departs_from_the_datasheet():
+    """One unit rppd removed from the extracted netlist: the half it belonged to, measured at
+    typ, departs from the datasheet."""
+    net, ports = termreport.extracted(OUT)
+    unit = f"l={term().unit_length:g}u w={term().unit_width:g}u"
+    lines = net.read_text().splitlines()
+    hit = next(i for i, ln in enumerate(lines) if " rppd " in ln and unit in ln)
+    bad = net.with_name("missing_unit.spice")
+    bad.write_text("\n".join(lines[:hit] + lines[hit + 1:]) + "\n")
+    m = T.measure(bad, ports, T.TYP, OUT / "sim_damage", tag="dmg")
+    s = sheet()
+    found = termsheet.compare(dict(typ=m["both"], low=s["low"], high=s["high"], pd=m["pd"], pu=m["pu"],
+                                   z4g=m["z4g"]), s)
+    assert any(b.startswith(("pd ", "pu ")) for b in found), found
+
+
+# ----------------------------------------------------------------- calibration (phase 2)
+def calibrated(results: dict, offset: float = termcal.OFFSET) -> list[tuple[str, float]]:
+    out = []
+    for c, m in results.items():
+        for o in (offset, -offset):
+            pd, pu = termcal.sar(m["rep_pd"], c.vdd, "pd", o), termcal.sar(m["rep_pu"], c.vdd, "pu", o)
+            out.append((f"{c.name} offset {o * 1e3:+g} mV", termcal.line_resistance(m, pd, pu)))
+    return out
+
+
+def test_calibration_lands_within_band_everywhere():
+    """Every one of the 45 conditions of the committed sweep, both comparator offsets."""
+    m = termreport.committed()
+    assert len(m["calibrated"]) == 2 * len(T.CONDITIONS)
+    bad = [(n, o, r) for n, o, _, _, r in m["calibrated"] if abs(r / T.R_NOM - 1) > BAND]
+    assert not bad, bad
+    # the uncalibrated spread is what calibration is for: it leaves the band
+    lo, hi = m["uncal"]
+    assert lo < T.R_NOM * (1 - BAND) or hi > T.R_NOM * (1 + BAND)
+
+
+def test_calibration_fresh_within_band(fresh):
+    bad = [(n, r) for n, r in calibrated(fresh) if abs(r / T.R_NOM - 1) > BAND]
+    assert not bad, bad
+
+
+def test_calibration_check_can_fail(fresh):
+    """A comparator 60 mV off lands outside the band somewhere."""
+    assert any(abs(r / T.R_NOM - 1) > BAND for _, r in calibrated(fresh, offset=0.06))
+
+
+def test_committed_report_is_current_for_typ(fresh):
+    """reports/term.toml (the datasheet's source) holds today's typ measurement."""
+    m = termreport.committed()["conditions"][T.TYP.name]
+    for key in ("pd", "pu", "both", "z4g"):
+        for a, b in zip(fresh[T.TYP][key], m[key]):
+            assert abs(a - b) <= termreport.TOLERANCE * a, (key, a, b)
+
+
+# ----------------------------------------------------------------- Verilog behaviour
+CASES = Path(__file__).parent / "cases"
+# expected PAD per step of tests/cases/term_tb.v: off, PD_EN, PD0, PU_EN_B, both, driver 1, driver 0
+EXPECTED = ["off z", "pd 0", "pd0 0", "pu 1", "both x", "drv1 1", "drv0 0"]
+
+
+def verilog_states(model: Path, work: Path) -> list[str]:
+    from flintmux.tools import run
+    work.mkdir(parents=True, exist_ok=True)
+    exe = work / "term_tb.vvp"
+    run(["iverilog", "-o", str(exe), str(CASES / "term_tb.v"), str(model)], cell=NAME, step="iverilog",
+        log=work / "iverilog.log")
+    r = run(["vvp", str(exe)], cell=NAME, step="vvp", log=work / "vvp.log")
+    return [ln.strip() for ln in r.stdout.splitlines() if ln.strip() and not ln.startswith(("VCD", "tb.v", "term_tb"))
+            and "$finish" not in ln]
+
+
+def test_verilog_pulls_as_the_circuit():
+    assert verilog_states(get(NAME).verilog, OUT / "verilog") == EXPECTED
+
+
+def test_verilog_check_can_fail(tmp_path):
+    bad = tmp_path / f"{NAME}.v"
+    bad.write_text(get(NAME).verilog.read_text().replace("pd_on ? 1'b0", "pd_on ? 1'b1", 1))
+    assert verilog_states(bad, tmp_path) != EXPECTED

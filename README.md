@@ -234,6 +234,29 @@ width and at a 90 um IO LEF width, column LVS against the assembled hand CDLs).
 | flintmux_tieslice_1 | TIE_HI / TIE_LO (Metal2 pins at the VDD edge), no gate on a rail | TIE_HI = VDD, TIE_LO < 0.1 uV |
 | flintmux_decapslice_1 | lv NMOS + PMOS, L 1 um, VDD-VSS | 26.4 / 25.1 / 27.6 pF; 573 / 156 / 2030 nA |
 | flintmux_swingrefslice_1 | VBIAS near VDD/2 (diode PMOS over diode NMOS) | 0.497 / 0.506 / 0.497 VDD; 6.6 / 12.2 / 3.8 mV per uA |
+| flintmux_termslice_1 | split rppd line termination, 50 ohm to VDD/2, 4-bit trim per half (PD0..3 / PU_B0..3), base legs PD_EN / PU_EN_B | see below and its datasheet |
+
+### Termination slice (issue 19)
+
+`flintmux_termslice_1` (generator `flintmux/layout/generators/termslice.py`, numbers in the
+template's `[term]` section, sized by `python -m bench.term_sizing` into `reports/term_sizing.md`):
+a pull-down half (PAD to VSS through NMOS switches) and a pull-up half (PAD to VDD through PMOS
+switches), each 2 x 50 ohm, each a base leg and four binary-weighted trim legs (bit i = 2^i unit
+legs: 2^i parallel W 1 um rppd and 2^(i+1) switch fingers). Split, not single-ended to a mid-rail
+VTT, so each switch sees the full gate drive (a switch at VDD/2 would see half of it). The rppd are
+drawn as the kit's PCell layers them (PolyRes body, SalBlock, GatPoly heads with one contact row
+Rppd.c from the SalBlock, pSD and EXTBlock) but by our own klayout.db code; the kit LVS extracts
+each with its W, L and m and matches the hand CDL, whose stated values follow the kit's rppd formula
+(tests/test_term.py). Measured on the Magic RC extraction (`extract do resistance`, `extresist all`,
+`ext2spice extresist on`; the C-only extraction cross-checks the net capacitances) in ngspice over
+45 conditions (cornerRES.lib res_typ / res_bcs / res_wcs x mos_tt / ss / ff / sf / fs x -40 / 25 /
+125 C): `python -m flintmux.verify.termreport --commit` writes `reports/term.toml`, whose tables the
+datasheet states; `tests/test_term.py` re-measures typ and the conditions that set the table's
+minimum and maximum and fails beyond 0.2 % or on any code that does not lower the resistance.
+Calibration (phase 2, `flintmux/verify/termcal.py`): each half against an external 100 ohm to the
+opposite rail on a replica slice, a comparator against a matched divider half a step above target,
+a 4-step successive approximation; replayed on the measured replica voltages at every condition
+with a +-2 mV comparator offset.
 
 ## Liberty (our own characterization)
 
