@@ -148,6 +148,21 @@ def test_kit_lvs_catches_a_missing_unit(gds, tmp_path):
     assert not res.ok, res.message
 
 
+def test_kit_lvs_catches_a_removed_gate_contact(gds, tmp_path):
+    """The only contact of the PD0 switch's gate removed."""
+    from flintmux.layout.generators.termslice import term_place
+    from flintmux.layout.slicecell import SliceCell
+    from flintmux.verify.damage import remove_via
+    s = SliceCell("probe")
+    s.frame()
+    plan = term_place(s, term())
+    x, y = next(sw["pad"] for sw, sl in zip(plan["nrow"], plan["nslots"]) if sl["name"] == "0")
+    bad = tmp_path / f"{NAME}.gds"
+    remove_via(gds, NAME, bad, x, y, layer="Cont")
+    res = slice_lvs(get(NAME), bad, OUT / "lvs_cont")
+    assert not res.ok, res.message
+
+
 # ----------------------------------------------------------------- the table against the datasheet
 def check_conditions() -> list[T.Condition]:
     """typ and, per code, the conditions that give the minimum and the maximum in the committed
