@@ -107,6 +107,28 @@ CANDIDATES = [Sizing(f=f) for f in (0.05, 0.10, 0.15)]
 CHOSEN = Sizing()
 
 
+def switch_spread(s: Sizing, work: Path) -> list[str]:
+    """Rows: the base legs' switches alone (on, 10 mV across, source at the rail), ohm, at every
+    MOS corner (at its supply) and temperature: the switch resistance and its spread."""
+    from flintmux.layout.tech import kit_root
+    from flintmux.verify.slicebench import ngspice
+    u, nb = s.legs()["unit"], s.legs()["base"]["units"]
+    lib = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    rows = []
+    for mos, vdd in T.MOS_CORNERS.items():
+        vals = []
+        for temp in T.TEMPS:
+            lines = [f".lib '{lib}' {mos}", f".temp {temp}", f"Vdd vdd 0 {vdd}",
+                     f"XN dn vdd 0 0 sg13_lv_nmos w={snap(2 * nb * u['fn'])}u l={L_SW}u ng={2 * nb}", "Vdn dn 0 0.01",
+                     f"XP dp 0 vdd vdd sg13_lv_pmos w={snap(2 * nb * u['fp'])}u l={L_SW}u ng={2 * nb}",
+                     f"Vdp dp 0 {vdd - 0.01:g}"]
+            v = ngspice(f"sw_{mos}_{temp:g}", lines, ["op", "let rn = 0.01 / abs(i(vdn))", "let rp = 0.01 / abs(i(vdp))",
+                                                       "print rn", "print rp"], work)
+            vals.append(f"{v['rn']:.1f} / {v['rp']:.1f}")
+        rows.append(f"| {mos} ({vdd:g} V) | " + " | ".join(vals) + " |")
+    return rows
+
+
 def evaluate(s: Sizing, work: Path) -> dict:
     work.mkdir(parents=True, exist_ok=True)
     net = work / "term_schematic.spice"
@@ -141,13 +163,27 @@ def main(argv=None) -> int:
             f"(code {r['typ_code']}) | {r['pd_codes'][0]}..{r['pd_codes'][1]} / {r['pu_codes'][0]}..{r['pu_codes'][1]} "
             f"| {r['cal_worst'] * 100:+.2f} % ({r['cal_min']:.2f} .. {r['cal_max']:.2f} ohm) |")
         print(rows[-1], flush=True)
+    rows += ["", "Base-leg switches of the chosen candidate alone (NMOS / PMOS, ohm; 10 mV across, gate at "
+             "the full supply): the switch resistance and its spread, which the trim range covers "
+             "(the base leg is 119 ohm at typ, of which the switch was sized to be 10 %).", "",
+             "| MOS corner | " + " | ".join(f"{t:g} C" for t in T.TEMPS) + " |", "|---|" + "---|" * len(T.TEMPS)]
+    rows += switch_spread(CHOSEN, BUILD / "bench" / "term_sizing" / "switch")
     rows += ["", "Each leg carries a series wiring allowance (unit "
              f"{CHOSEN.wire_u:g} ohm, base {CHOSEN.wire_b:g} ohm at typ) measured on the first drawn layout's RC "
              "extraction and taken off its rppd, so the schematic reads what the extracted layout reads "
              "(the datasheet's table is the extracted one). Calibrated error: the worse comparator offset "
-             "(+-2 mV) at every condition; it exceeds half a step where the replica's DC (chord) resistance "
-             "differs from the small-signal one the table states (the switches are not linear resistors), "
-             "largest at the slow-hot corners.", "",
+             "(+-2 mV) at every condition; the successive approximation trips at R = R_EXT and so lands up to "
+             "one step below it, and the line's small-signal resistance (the table) reads about 1 % above "
+             "the replica's DC (chord) resistance V/I (the switches are not linear resistors).", ""]
+    ext = ROOT / "reports" / "term.toml"
+    if ext.is_file():
+        import tomllib
+        m = tomllib.loads(ext.read_text())
+        rows += [f"Schematic (this table, chosen row) against the extracted layout (reports/term.toml): "
+                 f"uncalibrated {m['uncal'][0]:.1f} .. {m['uncal'][1]:.1f} ohm at code {m['typ_code']}, "
+                 f"calibrated {m['cal'][0]:.2f} .. {m['cal'][1]:.2f} ohm, codes PD {m['pd_codes'][0]}..{m['pd_codes'][1]} "
+                 f"/ PU {m['pu_codes'][0]}..{m['pu_codes'][1]}.", ""]
+    rows += [
              "Chosen: F = 0.1. F = 0.05 halves the switches' part of the spread but doubles their gate "
              "area and finger widths (a 4.8 um PMOS finger row and longer rppd do not fit the 40 um "
              "slice with both rppd bands); F = 0.15 needs codes beyond the range at the worst corners "

@@ -11,6 +11,7 @@ from pathlib import Path
 from typing import Callable
 
 from flintmux.errors import FlowError
+from flintmux.layout.generators.termslice import term_slice
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tbufnn import tbufnn
 from flintmux.layout.generators.tristate import tristate
@@ -19,7 +20,6 @@ from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.generators.dly import dly
 from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
-from flintmux.layout.generators.termslice import term_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -133,11 +133,6 @@ SLICES: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("flintmux_tieslice_1", tie_slice, outputs=("TIE_HI", "TIE_LO"), kind="slice", analog=("VBIAS",),
              function={"TIE_HI": "1", "TIE_LO": "0"}, kit_peer=("sg13g2_tiehi", "sg13g2_tielo"),
              why=SLICE_GENERATOR_WHY),
-    # --- termination slice (issue 19): split rppd termination with a 4-bit trim per half;
-    # PAD is INOUT USE ANALOG (a resistor node: no gate, no diffusion), like the bias track ---
-    CellSpec("flintmux_termslice_1", term_slice,
-             inputs=("PD_EN", "PD0", "PD1", "PD2", "PD3", "PU_EN_B", "PU_B0", "PU_B1", "PU_B2", "PU_B3"),
-             kind="slice", analog=("PAD", "VBIAS"), why=SLICE_GENERATOR_WHY),
 ]}
 
 
@@ -154,3 +149,13 @@ def select(names: list[str] | None, slices: bool = False) -> list[CellSpec]:
     if names:
         return [get(n) for n in names]
     return list(CELLS.values()) + (list(SLICES.values()) if slices else [])
+
+
+# --- issue 19: the termination slice (split rppd termination with a 4-bit trim per half;
+# sizes from bench/term_sizing.py via the template's [term]). PAD is INOUT USE ANALOG (a
+# resistor node: no gate, no diffusion), like the bias track. Its own checks: tests/test_term.py.
+SLICES.update({c.name: c for c in [
+    CellSpec("flintmux_termslice_1", term_slice,
+             inputs=("PD_EN", "PD0", "PD1", "PD2", "PD3", "PU_EN_B", "PU_B0", "PU_B1", "PU_B2", "PU_B3"),
+             kind="slice", analog=("PAD", "VBIAS"), why=SLICE_GENERATOR_WHY),
+]})

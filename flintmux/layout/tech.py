@@ -89,20 +89,29 @@ def _rules() -> dict[str, float]:
         "pSD.d1": 0.03,                                 # kit pSD.d1: space to N+Activ in NWell
         "pSD.i": _P["sg13g2_lv_pmos"].min_gateimplant_enclosure[0].max(),
         "pSD.j": 0.30,                                  # kit pSD.j: space to NFET gate
-        # rppd (issue 19: termination slice), from c4m's Rppd resistor primitive
-        "Rppd.a": _P["Rppd"].min_width,                 # body width
-        "Rppd.e": _P["Rppd"].min_length,                # body (SalBlock) length
-        "Rppd.c": _P["Rppd"].min_contact_space,         # SalBlock to Cont, min AND max (kit Rppd.c)
-        "Sal.c": _P["Rppd"].min_indicator_extension[0],  # SalBlock over the body's sides
-        "Rppd.b": _P["Rppd"].min_implant_enclosure[0].max(),   # pSD enclosure of the poly
-        "Rppd.d": _P["Rppd"].min_implant_enclosure[1].max(),   # EXTBlock enclosure of the poly
-        "Sal.a": _P["SalBlock"].min_width,
-        "Sal.b": _P["SalBlock"].min_space,
     }
     return {k: round(float(v), 4) for k, v in r.items()}
 
 
 RULES = _rules()
+
+
+def _rppd_rules() -> dict[str, float]:
+    """rppd (issue 19: the termination slice), from c4m's Rppd resistor primitive."""
+    r, sal = _P["Rppd"], _P["SalBlock"]
+    return {k: round(float(v), 4) for k, v in {
+        "Rppd.a": r.min_width,                          # body width
+        "Rppd.e": r.min_length,                         # body (SalBlock) length
+        "Rppd.c": r.min_contact_space,                  # SalBlock to Cont, min AND max (kit Rppd.c)
+        "Sal.c": r.min_indicator_extension[0],          # SalBlock over the body's sides
+        "Rppd.b": r.min_implant_enclosure[0].max(),     # pSD enclosure of the poly
+        "Rppd.d": r.min_implant_enclosure[1].max(),     # EXTBlock enclosure of the poly
+        "Sal.a": sal.min_width,
+        "Sal.b": sal.min_space,
+    }.items()}
+
+
+RULES.update(_rppd_rules())
 
 
 def snap(v: float) -> float:

@@ -8,7 +8,9 @@ Extraction: Magic with the kit's magicrc, ``extract do resistance``, ``extresist
 capacitance to substrate and the coupling between nets, cthresh 0), the rppd bodies as the kit's
 ``rppd`` subcircuit (W, L from the layout). The flow notes warn that Magic's RC output can drop
 coupling capacitors: ``cap_crosscheck`` compares every net's total capacitance with the
-C-only extraction (flintmux.verify.kit.extract) and the report states the difference.
+C-only extraction (flintmux.verify.kit.extract) and the report states the difference (first
+run: PAD 48.0 fF RC vs 44.8 fF C-only, VSS 296 vs 153 fF: the RC netlist holds more, not less,
+on these nets, so no PAD coupling was dropped; the datasheet's 4 GHz figure uses the RC netlist).
 Magic's extresist is known to crash on the kit's antenna diodes; this slice has none.
 
 Measurement: flintmux.verify.termbench over every condition (3 resistor corners x 5 MOS corners

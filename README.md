@@ -256,7 +256,11 @@ minimum and maximum and fails beyond 0.2 % or on any code that does not lower th
 Calibration (phase 2, `flintmux/verify/termcal.py`): each half against an external 100 ohm to the
 opposite rail on a replica slice, a comparator against a matched divider half a step above target,
 a 4-step successive approximation; replayed on the measured replica voltages at every condition
-with a +-2 mV comparator offset.
+with a +-2 mV comparator offset. Measured (extracted): code 7 = 49.44 ohm at typ; 59.30 .. 41.61 ohm
+over the codes at typ, 36.66 .. 69.04 ohm over every condition; steps 0.84 .. 1.65 ohm, every code
+lowers the resistance at every condition; abs(Z) at 4 GHz 47.61 ohm (code 7, typ; PAD 48 fF).
+Uncalibrated (code 7 kept): 43.61 .. 57.64 ohm (-12.8 .. +15.3 %); calibrated: 49.17 .. 51.23 ohm
+(-1.7 .. +2.5 %), codes PD 2 .. 14, PU 1 .. 13.
 
 ## Liberty (our own characterization)
 
