@@ -14,6 +14,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import record_damage
+
 from flintmux.layout.build import BUILD, build_cell
 from flintmux.layout.library import get
 from flintmux.layout.tech import LAYERS, kit_root
@@ -119,6 +121,7 @@ def test_kit_lvs_catches_a_wrong_rppd_length(gds, tmp_path):
     cdl = tmp_path / f"{NAME}.cdl"
     cdl.write_text(spec.cdl.read_text().replace("l=13.22u m=8", "l=13.5u m=8", 1))
     res = run_lvs(NAME, gds, cdl.resolve(), OUT / "lvs_len")
+    record_damage(NAME, "rppd-L", "LVS" if not res.ok else "MISSED")
     assert not res.ok and "rppd" in res.message, res.message
 
 
@@ -145,6 +148,7 @@ def _cut_head(gds: Path, out: Path) -> Path:
 def test_kit_lvs_catches_a_missing_unit(gds, tmp_path):
     bad = _cut_head(gds, tmp_path / f"{NAME}.gds")
     res = slice_lvs(get(NAME), bad, OUT / "lvs_unit")
+    record_damage(NAME, "rppd-cut", "LVS" if not res.ok else "MISSED")
     assert not res.ok, res.message
 
 
@@ -160,6 +164,7 @@ def test_kit_lvs_catches_a_removed_gate_contact(gds, tmp_path):
     bad = tmp_path / f"{NAME}.gds"
     remove_via(gds, NAME, bad, x, y, layer="Cont")
     res = slice_lvs(get(NAME), bad, OUT / "lvs_cont")
+    record_damage(NAME, "contact", "LVS" if not res.ok else "MISSED")
     assert not res.ok, res.message
 
 
@@ -229,6 +234,7 @@ def test_missing_unit_departs_from_the_datasheet():
     s = sheet()
     found = termsheet.compare(dict(typ=m["both"], low=s["low"], high=s["high"], pd=m["pd"], pu=m["pu"],
                                    z4g=m["z4g"]), s)
+    record_damage(NAME, "unit-gone", "R table" if any(b.startswith(("pd ", "pu ")) for b in found) else "MISSED")
     assert any(b.startswith(("pd ", "pu ")) for b in found), found
 
 
@@ -295,4 +301,6 @@ def test_verilog_pulls_as_the_circuit():
 def test_verilog_check_can_fail(tmp_path):
     bad = tmp_path / f"{NAME}.v"
     bad.write_text(get(NAME).verilog.read_text().replace("pd_on ? 1'b0", "pd_on ? 1'b1", 1))
-    assert verilog_states(bad, tmp_path) != EXPECTED
+    caught = verilog_states(bad, tmp_path) != EXPECTED
+    record_damage(NAME, "swap", "Verilog tb" if caught else "MISSED")
+    assert caught

@@ -16,6 +16,24 @@ COLUMNS = ["code", "line typ ohm", "line min ohm", "line max ohm", "pull-down ty
 KEYS = ["typ", "low", "high", "pd", "pu", "z4g"]
 
 
+def switch_spread(path: Path | None = None) -> tuple[tuple[float, float], float, float] | None:
+    """((NMOS, PMOS) base switch at tt 25 C, min, max over the MOS corners and temperatures), ohm,
+    from the sizing report's table (bench/term_sizing.py); None when it has none."""
+    from flintmux.layout.template import ROOT
+    path = path or ROOT / "reports" / "term_sizing.md"
+    if not path.is_file():
+        return None
+    vals, typ = [], None
+    for ln in path.read_text().splitlines():
+        f = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if f and f[0].startswith("mos_") and all("/" in c for c in f[1:]) and len(f) == 1 + len(T.TEMPS):
+            pairs = [tuple(float(x) for x in c.split("/")) for c in f[1:]]
+            vals += [v for p in pairs for v in p]
+            if f[0].startswith("mos_tt"):
+                typ = pairs[T.TEMPS.index(25.0)]
+    return (typ, min(vals), max(vals)) if vals and typ else None
+
+
 def section(path: Path | None = None) -> list[str]:
     m = committed(path) if path else committed()
     n = len(m["conditions"])
@@ -50,6 +68,9 @@ def section(path: Path | None = None) -> list[str]:
           f"| code nearest {nom:g} ohm at typ | {k} ({typ[k]:.2f} ohm) |",
           f"| abs(Z) at {T.F_HIGH / 1e9:g} GHz, typ, code {k} | {m['z4g'][k]:.2f} ohm |",
           f"| PAD capacitance (extracted, RC / C-only netlist) | {caps['PAD'][0]:.1f} / {caps['PAD'][1]:.1f} fF |",
+          *([f"| base-leg switch alone, NMOS / PMOS (reports/term_sizing.md) | {sw[0][0]:g} / {sw[0][1]:g} ohm "
+              f"at typ; {sw[1]:g} .. {sw[2]:g} ohm over the MOS corners and temperatures (the trim range "
+              "covers it) |"] if (sw := switch_spread()) else []),
           f"| DC current VDD to VSS, both halves on, PAD open | about VDD / {4 * nom:g} ohm (the halves in "
           f"series) = {1.2 / (4 * nom) * 1e3:.0f} mA at 1.2 V |",
           "",
@@ -57,7 +78,8 @@ def section(path: Path | None = None) -> list[str]:
           f"Each half against an external {T.R_EXT:g} ohm (0.1 %) to the opposite rail, on a replica slice; a "
           f"comparator against VDD/2 from a matched pair of resistors (trip at R = {1 + termcal.TRIP:g} x the external); "
           f"4-step successive approximation. Comparator offset assumed +-{termcal.OFFSET * 1e3:g} mV (both signs "
-          "replayed).", "",
+          "replayed). The replica is assumed to equal the line's slice (same layout, same die): "
+          "mismatch between the two slices is not in these figures.", "",
           "| figure | value |", "|---|---|",
           f"| uncalibrated: code {k} kept at every condition | {un0:.2f} .. {un1:.2f} ohm "
           f"({(un0 / nom - 1) * 100:+.1f} .. {(un1 / nom - 1) * 100:+.1f} %) |",

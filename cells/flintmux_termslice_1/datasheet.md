@@ -88,11 +88,12 @@ Command: `python -m flintmux.verify.termreport --commit` (the Magic RC-extracted
 | code nearest 50 ohm at typ | 7 (49.44 ohm) |
 | abs(Z) at 4 GHz, typ, code 7 | 47.61 ohm |
 | PAD capacitance (extracted, RC / C-only netlist) | 48.0 / 44.8 fF |
+| base-leg switch alone, NMOS / PMOS (reports/term_sizing.md) | 11.7 / 11.9 ohm at typ; 7.9 .. 18 ohm over the MOS corners and temperatures (the trim range covers it) |
 | DC current VDD to VSS, both halves on, PAD open | about VDD / 200 ohm (the halves in series) = 6 mA at 1.2 V |
 
 ## Calibration (flintmux.verify.termcal)
 
-Each half against an external 100 ohm (0.1 %) to the opposite rail, on a replica slice; a comparator against VDD/2 from a matched pair of resistors (trip at R = 1 x the external); 4-step successive approximation. Comparator offset assumed +-2 mV (both signs replayed).
+Each half against an external 100 ohm (0.1 %) to the opposite rail, on a replica slice; a comparator against VDD/2 from a matched pair of resistors (trip at R = 1 x the external); 4-step successive approximation. Comparator offset assumed +-2 mV (both signs replayed). The replica is assumed to equal the line's slice (same layout, same die): mismatch between the two slices is not in these figures.
 
 | figure | value |
 |---|---|
