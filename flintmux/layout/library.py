@@ -11,6 +11,7 @@ from pathlib import Path
 from typing import Callable
 
 from flintmux.errors import FlowError
+from flintmux.layout.generators.termslice import term_slice
 from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tbufnn import tbufnn
 from flintmux.layout.generators.tinvtg import tinvtg
@@ -22,7 +23,6 @@ from flintmux.layout.generators.dly import dly
 from flintmux.layout.generators.dlyt import dlybias, dlyt
 from flintmux.layout.generators.slices import decap_slice, fill_slice, swingref_slice, tap_slice, tie_slice
 from flintmux.layout.generators.drvslice import LEGS as DRV_LEGS, drv_slice
-from flintmux.layout.generators.termslice import term_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
@@ -176,11 +176,6 @@ SLICES: dict[str, CellSpec] = {c.name: c for c in [
     CellSpec("flintmux_tieslice_1", tie_slice, outputs=("TIE_HI", "TIE_LO"), kind="slice", analog=("VBIAS",),
              function={"TIE_HI": "1", "TIE_LO": "0"}, kit_peer=("sg13g2_tiehi", "sg13g2_tielo"),
              why=SLICE_GENERATOR_WHY),
-    # --- termination slice (issue 19): split rppd termination with a 4-bit trim per half;
-    # PAD is INOUT USE ANALOG (a resistor node: no gate, no diffusion), like the bias track ---
-    CellSpec("flintmux_termslice_1", term_slice,
-             inputs=("PD_EN", "PD0", "PD1", "PD2", "PD3", "PU_EN_B", "PU_B0", "PU_B1", "PU_B2", "PU_B3"),
-             kind="slice", analog=("PAD", "VBIAS"), why=SLICE_GENERATOR_WHY),
 ]}
 
 # --- issue 18: the segmented voltage-mode driver slice (eight SST legs, EN0..EN7, a
@@ -207,3 +202,13 @@ def select(names: list[str] | None, slices: bool = False) -> list[CellSpec]:
     if names:
         return [get(n) for n in names]
     return list(CELLS.values()) + (list(SLICES.values()) if slices else [])
+
+
+# --- issue 19: the termination slice (split rppd termination with a 4-bit trim per half;
+# sizes from bench/term_sizing.py via the template's [term]). PAD is INOUT USE ANALOG (a
+# resistor node: no gate, no diffusion), like the bias track. Its own checks: tests/test_term.py.
+SLICES.update({c.name: c for c in [
+    CellSpec("flintmux_termslice_1", term_slice,
+             inputs=("PD_EN", "PD0", "PD1", "PD2", "PD3", "PU_EN_B", "PU_B0", "PU_B1", "PU_B2", "PU_B3"),
+             kind="slice", analog=("PAD", "VBIAS"), why=SLICE_GENERATOR_WHY),
+]})

@@ -266,6 +266,34 @@ bench.driver_eye` runs the PRBS7 eye at the pad (extracted flintmux_sermux_2 -> 
 kit sg13g2_IOPadAnalog + bond pad + 50 ohm) against the kit's IOPadOut16mA/30mA into the same
 load (reports/driver.md). The pad stack (`block/padstack.py`) carries the driver slice too.
 
+| flintmux_termslice_1 | split rppd line termination, 50 ohm to VDD/2, 4-bit trim per half (PD0..3 / PU_B0..3), base legs PD_EN / PU_EN_B | see below and its datasheet |
+
+### Termination slice (issue 19)
+
+`flintmux_termslice_1` (generator `flintmux/layout/generators/termslice.py`, numbers in the
+template's `[term]` section, sized by `python -m bench.term_sizing` into `reports/term_sizing.md`):
+a pull-down half (PAD to VSS through NMOS switches) and a pull-up half (PAD to VDD through PMOS
+switches), each 2 x 50 ohm, each a base leg and four binary-weighted trim legs (bit i = 2^i unit
+legs: 2^i parallel W 1 um rppd and 2^(i+1) switch fingers). Split, not single-ended to a mid-rail
+VTT, so each switch sees the full gate drive (a switch at VDD/2 would see half of it). The rppd are
+drawn as the kit's PCell layers them (PolyRes body, SalBlock, GatPoly heads with one contact row
+Rppd.c from the SalBlock, pSD and EXTBlock) but by our own klayout.db code; the kit LVS extracts
+each with its W, L and m and matches the hand CDL, whose stated values follow the kit's rppd formula
+(tests/test_term.py). Measured on the Magic RC extraction (`extract do resistance`, `extresist all`,
+`ext2spice extresist on`; the C-only extraction cross-checks the net capacitances) in ngspice over
+45 conditions (cornerRES.lib res_typ / res_bcs / res_wcs x mos_tt / ss / ff / sf / fs x -40 / 25 /
+125 C): `python -m flintmux.verify.termreport --commit` writes `reports/term.toml`, whose tables the
+datasheet states; `tests/test_term.py` re-measures typ and the conditions that set the table's
+minimum and maximum and fails beyond 0.2 % or on any code that does not lower the resistance.
+Calibration (phase 2, `flintmux/verify/termcal.py`): each half against an external 100 ohm to the
+opposite rail on a replica slice, a comparator against a matched divider half a step above target,
+a 4-step successive approximation; replayed on the measured replica voltages at every condition
+with a +-2 mV comparator offset. Measured (extracted): code 7 = 49.44 ohm at typ; 59.30 .. 41.61 ohm
+over the codes at typ, 36.66 .. 69.04 ohm over every condition; steps 0.84 .. 1.65 ohm, every code
+lowers the resistance at every condition; abs(Z) at 4 GHz 47.61 ohm (code 7, typ; PAD 48 fF).
+Uncalibrated (code 7 kept): 43.61 .. 57.64 ohm (-12.8 .. +15.3 %); calibrated: 49.17 .. 51.23 ohm
+(-1.7 .. +2.5 %), codes PD 2 .. 14, PU 1 .. 13.
+
 ## Liberty (our own characterization)
 
 `python -m flintmux.char` (or `make char`, into `build/views/`; `--commit` / `make views-liberty` into the repository) characterizes every cell from its **Magic-extracted layout netlist** with
