@@ -5,8 +5,12 @@ import subprocess
 import sys
 import time
 
+import dataclasses
+
 import pytest
 
+from flintmux.block import flow as block
+from flintmux.errors import FlowError
 from flintmux.layout.build import BUILD, build_cell
 from flintmux.layout.library import CELLS
 
@@ -91,3 +95,54 @@ def pytest_terminal_summary(terminalreporter):
     tr.write_line(f"{'cell':26s}" + "".join(f"{s:>10s}" for s in steps))
     for c in cells:
         tr.write_line(f"{c:26s}" + "".join(f"{SUMMARY.get((c, s), '-'):>10s}" for s in steps))
+
+
+# ----------------------------------------------------------- the tx4 block ----
+# Issue 7's block flow, once per session: tests/test_block.py checks it, and
+# tests/test_transmitter.py (issue 20) builds the transmitter top on the same routed block.
+TIMES: dict[str, float] = {}
+
+
+def _timed(name, fn, *a, **k):
+    t = time.monotonic()
+    try:
+        return fn(*a, **k)
+    finally:
+        TIMES[name] = time.monotonic() - t
+
+
+@dataclasses.dataclass
+class Tx4:
+    design: block.Design | None = None
+    error: str | None = None          # the first stage that failed, and why
+    drc: block.DrcResult | None = None
+    lvs: block.LvsResult | None = None
+    sta: dict = dataclasses.field(default_factory=dict)
+    sim: dict = dataclasses.field(default_factory=dict)     # label -> (period, must pass, SimResult)
+
+
+@pytest.fixture(scope="session")
+def tx4():
+    """The whole block flow, once. A failing stage stops the later ones; the tests
+    that need them fail with the stage's message."""
+    r = Tx4()
+    t0 = time.monotonic()
+    try:
+        r.design = _timed("netlist", block.write_inputs)
+        _timed("flow", block.run_flow)
+        r.drc = _timed("drc", block.run_drc)
+        r.lvs = _timed("lvs", block.run_lvs)
+        sdf = block.OUT / f"{block.TOP}_typ.sdf"
+        r.sta[block.CORNER_TYP] = _timed("sta_typ", block.run_sta, block.CORNER_TYP, sdf)
+        r.sta[block.CORNER_SLOW] = _timed("sta_slow", block.run_sta, block.CORNER_SLOW)
+        t = time.monotonic()
+        for label, per, want in block.sim_plan(r.sta[block.CORNER_TYP]):
+            r.sim[label] = (per, want, block.run_sim(r.design, sdf, per, simdir=block.OUT / f"sim_{label}"))
+        TIMES["sim"] = time.monotonic() - t
+    except FlowError as e:
+        r.error = str(e)
+    TIMES["total"] = time.monotonic() - t0
+    print("\n[block tx4] runtime: " + ", ".join(f"{k} {v:.0f} s" for k, v in TIMES.items())
+          + f" on {block.ncores()} cores")
+    return r
+

@@ -15,51 +15,9 @@ from flintmux.block import flow as block
 from flintmux.errors import FlowError
 from flintmux.layout.library import CELLS
 
-TIMES: dict[str, float] = {}
-
-
-def _timed(name, fn, *a, **k):
-    t = time.monotonic()
-    try:
-        return fn(*a, **k)
-    finally:
-        TIMES[name] = time.monotonic() - t
-
-
-@dataclasses.dataclass
-class Tx4:
-    design: block.Design | None = None
-    error: str | None = None          # the first stage that failed, and why
-    drc: block.DrcResult | None = None
-    lvs: block.LvsResult | None = None
-    sta: dict = dataclasses.field(default_factory=dict)
-    sim: dict = dataclasses.field(default_factory=dict)     # label -> (period, must pass, SimResult)
-
-
-@pytest.fixture(scope="session")
-def tx4():
-    """The whole block flow, once. A failing stage stops the later ones; the tests
-    that need them fail with the stage's message."""
-    r = Tx4()
-    t0 = time.monotonic()
-    try:
-        r.design = _timed("netlist", block.write_inputs)
-        _timed("flow", block.run_flow)
-        r.drc = _timed("drc", block.run_drc)
-        r.lvs = _timed("lvs", block.run_lvs)
-        sdf = block.OUT / f"{block.TOP}_typ.sdf"
-        r.sta[block.CORNER_TYP] = _timed("sta_typ", block.run_sta, block.CORNER_TYP, sdf)
-        r.sta[block.CORNER_SLOW] = _timed("sta_slow", block.run_sta, block.CORNER_SLOW)
-        t = time.monotonic()
-        for label, per, want in block.sim_plan(r.sta[block.CORNER_TYP]):
-            r.sim[label] = (per, want, block.run_sim(r.design, sdf, per, simdir=block.OUT / f"sim_{label}"))
-        TIMES["sim"] = time.monotonic() - t
-    except FlowError as e:
-        r.error = str(e)
-    TIMES["total"] = time.monotonic() - t0
-    print("\n[block tx4] runtime: " + ", ".join(f"{k} {v:.0f} s" for k, v in TIMES.items())
-          + f" on {block.ncores()} cores")
-    return r
+# The flow runs once per session: the fixture `tx4` (and Tx4, TIMES) live in tests/conftest.py,
+# so that tests/test_transmitter.py reuses this run instead of routing the block twice.
+from conftest import TIMES, Tx4  # noqa: E402
 
 
 def _need(r: Tx4, what):

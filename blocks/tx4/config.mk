@@ -26,6 +26,8 @@ include $(BLOCK_GEN)/cells.mk
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 25 25 125 125
 export PLACE_DENSITY = 0.70
+# ser on the left edge at a fixed place, where the transmitter top joins it (issue 20)
+export IO_CONSTRAINTS = $(BLOCK_DIR)io.tcl
 
 # Fill cells only: the kit's decaps break M1.b next to other cells (FLOW_NOTES).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

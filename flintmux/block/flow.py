@@ -22,8 +22,10 @@ Stages, in order (each needs the ones before it):
 Block (hand-instantiated, no synthesis):
 
   clk: the half-rate serial clock (bit rate = 2 / period). Matched clock path:
-  clk -> tbuf -> divider (kit dfrbp, Q_N -> D) -> tbuf driver -> ck4 -> first stage CK -> Y
-  clk -> tbuf -> tbuf driver -> FINAL_EXTRA_STAGES tbuf (drive FINAL_EXTRA_DRIVE) -> replica
+  clk -> tbuf -> fixed delay chain (CLOCK_MATCH_FIXED) -> divider (kit dfrbp, Q_N -> D)
+         -> tbuf driver -> ck4 -> first stage CK -> Y
+  clk -> tbuf -> tunable delay (biased by its bias cell, control = port vctrl) -> tbuf driver
+         -> FINAL_EXTRA_STAGES tbuf (drive FINAL_EXTRA_DRIVE) -> replica
          first-stage sermux (D0=1, D1=0: Y follows CK) -> final sermux CK
   so the final stage's data and clock differ only by the divider's clk->Q and the
   extra buffer. The final clock edge sits just before its D0 changes (the D1 setup,
@@ -90,6 +92,20 @@ CLOCK_STAGES = 1                   # buffers at the head of each matched clock b
 CHAIN_SETTLE_NS = 6.0             # ns the bench adds per chain vector: the static chain settles
 FINAL_EXTRA_STAGES = 1             # extra buffers delaying the final serialiser's clock
 FINAL_EXTRA_DRIVE = 16             # their drive (our tbuf nearest it), chosen from the STA (reports/block_tx4.md)
+# The matched delay of the clock path (issue 20): the divider branch carries this fixed chain,
+# the final branch the tunable delay (the row cell biased by another cell, flintmux_dlyt_1),
+# trimmed by its bias cell's control (port vctrl). reports/tunable.md: the tunable's range
+# holds dly4's delay at typ, slow and fast; at the nominal control (0.70 VDD, the Liberty's
+# point) the two are within 5 ps at typ. reports/tx4_transmitter.md gives the control that
+# centres the final stage's sampling at each corner.
+CLOCK_MATCH_FIXED = "flintmux_dly4_1"
+# The tunable's control point per corner for STA: the trim the chip applies there, from the points
+# its Liberty exists at (min 0.40, mid 0.70, max 1.00 VDD). At slow the tunable at mid is ~210 ps
+# slower than dly4 (reports/tunable.md: 1428 vs 1212 ps), which moves the final clock late by that
+# much and breaks the final stage's hold (-0.135 ns); at max (989 ps) it is early instead, which
+# costs setup only (a longer period restores it). bench/tx_clock.py gives the control that centres
+# the sampling exactly at each corner (between these points), reports/tx4_transmitter.md.
+CLOCK_TRIM = {CORNER_TYP: "mid", CORNER_SLOW: "max", CORNER_FAST: "mid"}
 
 
 # ------------------------------------------------------------ environment ----
@@ -159,6 +175,18 @@ def clock_buffer(target: int = 4) -> CellSpec | None:
     bufs = [s for s in row_cells() if len(s.outputs) == 1 and s.three_state
             and _norm(s.function.get(s.outputs[0], "")) == s.inputs[0]]
     return min(bufs, key=lambda s: (abs(drive(s.name) - target), drive(s.name))) if bufs else None
+
+
+def match_delays() -> tuple[CellSpec, CellSpec]:
+    """(fixed chain, tunable delay) of the matched clock path: CLOCK_MATCH_FIXED, and the row
+    cell with a logic output whose bias comes from another cell (flintmux_dlyt_1)."""
+    if CLOCK_MATCH_FIXED not in CELLS:
+        raise FlowError(f"the clock path's fixed delay {CLOCK_MATCH_FIXED} is not in library.CELLS")
+    tun = [s for s in row_cells() if s.outputs and s.bias and s.bias.cell != s.name]
+    if not tun:
+        raise FlowError("library.CELLS has no tunable delay (a row cell biased by a bias cell); "
+                        "the tx4 clock path needs one")
+    return CELLS[CLOCK_MATCH_FIXED], tun[0]
 
 
 def _norm(f: str) -> str:
@@ -247,6 +275,24 @@ def design() -> Design:
             c[spec.outputs[0]] = y
             inst(spec.name, name, c)
 
+    # --- bias cells (issue 16): a row cell without logic outputs drives analog bias nets.
+    # One instance each, beside the cells it biases; its control comes from a block port
+    # (vctrl: an analog level from outside, e.g. a DAC), its outputs are nets of their own
+    # that go to the bias inputs of every chain cell naming it (CellSpec.bias).
+    bias_nets: dict[str, dict[str, str]] = {}
+    ctrl_ports: list[str] = []
+    for s in row_cells():
+        if s.outputs:
+            continue
+        if not (s.bias and s.analog_out):
+            raise FlowError(f"{s.name}: a row cell with no logic output must be a bias cell "
+                            "(CellSpec.bias and analog_out) to join the block")
+        tag = re.sub(r"^flintmux_|_\d+$", "", s.name)
+        port = "vctrl" if not ctrl_ports else f"vctrl_{tag}"
+        ctrl_ports.append(port)
+        bias_nets[s.name] = {p: f"{tag}_{p.lower()}" for p in s.analog_out}
+        inst(s.name, f"u_{tag}", {s.bias.control: port, **bias_nets[s.name]})
+
     # --- matched clock path. Both branches start with the same CLOCK_STAGES buffers.
     # Divider branch: buffers -> divider flop -> ck4 driver -> first-stage serialisers.
     # Final branch:   buffers -> a copy of the ck4 driver -> a replica first-stage
@@ -254,12 +300,20 @@ def design() -> Design:
     #   -> final serialiser CK. The data reaching the final stage and its clock then
     #   differ only by the divider's clk->Q (plus FINAL_EXTRA_STAGES buffers that move the
     #   final clock later, towards the middle of the half-period window).
-    for br, dst in (("a", "ck_a"), ("b", "ck_div")):
+    fixed, tunable = match_delays()
+    for br, dst, dly in (("a", "ck_a", tunable), ("b", "ck_div", fixed)):
         prev = "clk"
         for i in range(CLOCK_STAGES):
-            nxt = dst if i == CLOCK_STAGES - 1 else f"ck_{br}{i}"
+            nxt = f"ck_{br}{i}"
             buf(f"u_ckbuf_{br}{i}", prev, nxt, cbuf)
             prev = nxt
+        # the matched delay pair: fixed chain on the divider branch, tunable on the final one
+        c = {dly.inputs[0]: prev, dly.outputs[0]: dst}
+        if dly.bias and dly.bias.cell != dly.name:
+            if dly.bias.cell not in bias_nets:
+                raise FlowError(f"{dly.name}: its bias cell {dly.bias.cell} is not a row cell of library.CELLS")
+            c.update({p: bias_nets[dly.bias.cell][p] for p in dly.analog})
+        inst(dly.name, f"u_ckmatch_{br}", c)
     buf("u_ckdrv_a", "ck_a", "ck_a_drv", cdrv)
     prev = "ck_a_drv"
     for i in range(FINAL_EXTRA_STAGES):
@@ -287,24 +341,6 @@ def design() -> Design:
         inst(first.name, f"u_ser_{leg}", c)
     fr, ri, ckf = final.sequential["fall"], final.sequential["rise"], final.sequential["clock"]
     inst(final.name, "u_ser_f", {ckf: "ck_final", ri: "ya", fr: "yb", final.outputs[0]: "ser"})
-
-    # --- bias cells (issue 16): a row cell without logic outputs drives analog bias nets.
-    # One instance each, beside the cells it biases; its control comes from a block port
-    # (vctrl: an analog level from outside, e.g. a DAC), its outputs are nets of their own
-    # that go to the bias inputs of every chain cell naming it (CellSpec.bias).
-    bias_nets: dict[str, dict[str, str]] = {}
-    ctrl_ports: list[str] = []
-    for s in row_cells():
-        if s.outputs:
-            continue
-        if not (s.bias and s.analog_out):
-            raise FlowError(f"{s.name}: a row cell with no logic output must be a bias cell "
-                            "(CellSpec.bias and analog_out) to join the block")
-        tag = re.sub(r"^flintmux_|_\d+$", "", s.name)
-        port = "vctrl" if not ctrl_ports else f"vctrl_{tag}"
-        ctrl_ports.append(port)
-        bias_nets[s.name] = {p: f"{tag}_{p.lower()}" for p in s.analog_out}
-        inst(s.name, f"u_{tag}", {s.bias.control: port, **bias_nets[s.name]})
 
     # --- exercise chain: every row cell with a logic output once, clocked cells last
     cells = sorted([s for s in row_cells() if s.outputs], key=lambda s: bool(s.sequential))
@@ -612,6 +648,10 @@ def lib_files(corner: str, allow_missing: bool = False) -> list[Path]:
     libs = [platform_dir() / "lib" / KIT_LIB[corner]]
     for s in row_cells():
         p = cell_views(s)[corner]
+        point = CLOCK_TRIM.get(corner)
+        if s.bias and s.bias.cell != s.name and point and point != s.bias.nominal:
+            # a biased cell at the corner's trim point (its Liberty at that control)
+            p = s.folder / f"{s.name}_{corner}_{s.bias.control.lower()}_{point}.lib"
         if not p.is_file() and allow_missing:
             continue
         if not p.is_file():
@@ -728,21 +768,22 @@ module tb;
 %(sdf)s
     #(3.3 * P) rst_n = 1;                    // release while clk is low
   end
-  // serial stream: ser sampled in the middle of each half-period (bit)
+  // serial stream: ser sampled at every edge of the final serialiser's clock (ck_final, the
+  // replica's Y), before that edge's own change reaches it: the bit launched one edge earlier,
+  // where STA checks it (ser's output delay 0 against both edges of ckf). A fixed phase of clk
+  // would not do: the matched clock path (delay cells) puts ~1 ns between clk and ser.
   initial forever begin
-    @(posedge clk); #(P / 4) $display("SER %%0t %%b", $time, ser);
-    @(negedge clk); #(P / 4) $display("SER %%0t %%b", $time, ser);
+    @(dut.ck_final) $display("SER %%0t %%b", $time, ser);
   end
-  // word stream: ck4 rises on odd clk rises after reset; a new word after even rises
+  // word stream, timed off the word clock itself (ck4 carries the fixed delay chain): a new
+  // word half a clk period after each ck4 fall, so the registers loading on ck4 rise (D1
+  // feeders) and on ck4n rise (D0 feeders) both see it stable by ~P/2 on either side
   initial begin
     @(posedge rst_n);
     while (k <= %(nw1)s + 4) begin
-      @(posedge clk); nr = nr + 1;
-      if (nr %% 2 == 0) begin
-        @(negedge clk);
-        if (k <= %(nw1)s) begin d = words[k]; $display("WORD %%0t %%0d %%b", $time, k, words[k]); end
-        k = k + 1;
-      end
+      @(negedge dut.ck4); #(P / 2); nr = nr + 1;
+      if (k <= %(nw1)s) begin d = words[k]; $display("WORD %%0t %%0d %%b", $time, k, words[k]); end
+      k = k + 1;
     end
     // exercise chain: every input combination, held 8 clk periods (4 ck4 periods) plus the
     // static chain's settling time (it is a false path in STA: delay cells included, it
@@ -867,6 +908,50 @@ def edge_iopaths(text: str, orders: dict[str, list[str]]) -> str:
     return re.sub(r"\(CELL\b.*?(?=\(CELL\b|\Z)", cell, text, flags=re.S)
 
 
+def delay_cells() -> list[CellSpec]:
+    """Our delay cells (kit peers: the kit's dlygate cells): one input, one output, X = A."""
+    return [s for s in row_cells() if any("dlygate" in k for k in s.kit_peer) and len(s.outputs) == 1
+            and _norm(s.function.get(s.outputs[0], "")) == s.inputs[0]]
+
+
+TRANSPORT_MODEL = """`timescale 1ps/1ps
+// {name}: gate-level simulation stand-in written by flintmux/block/flow.py (run_sim). The cell's
+// A -> X delay (from the SDF's IOPATH, set per instance by defparam) as a transport delay: Icarus
+// treats a specify path delay as inertial and swallows every pulse shorter than it, while the
+// silicon (a chain of short stages) passes a clock whose half period is below its total delay.
+module {name} ({ports});
+  output {out};
+  input {ins};
+  parameter RISE = 0, FALL = 0;
+  reg x_r = 1'bx;
+  assign {out} = x_r;
+  always @({a}) x_r <= #(({a} === 1'b1) ? RISE : FALL) {a};
+endmodule
+"""
+
+
+def transport_delays(sdf_text: str, cells: list[CellSpec]) -> tuple[str, dict[str, tuple[int, int]]]:
+    """The SDF without the delay cells' IOPATHs, and {instance: (rise, fall)} in its units (the
+    typ value of each triple; the SDF is in whole ps by then)."""
+    names = {s.name for s in cells}
+    found: dict[str, tuple[int, int]] = {}
+
+    def cell(m):
+        body = m.group(0)
+        ct = re.search(r'\(CELLTYPE\s+"([^"]+)"\)', body)
+        if not ct or ct.group(1) not in names:
+            return body
+        inst = re.search(r"\(INSTANCE\s+(\S+?)\)", body).group(1)
+        io = re.search(r"\(IOPATH\s+\S+\s+\S+\s+\(([^)]*)\)\s*\(([^)]*)\)\)", body)
+        if not io:
+            raise FlowError(f"SDF: delay cell {inst} has no IOPATH with rise and fall")
+        typ = [round(float(t.split(":")[1] if ":" in t else t)) for t in (io.group(1), io.group(2))]
+        found[inst] = (typ[0], typ[1])
+        return re.sub(r"\(DELAY\s*\(ABSOLUTE\s*\(IOPATH[^\n]*\)\s*\)\s*\)", "", body, count=1)
+    text = re.sub(r"\(CELL\b.*?(?=\(CELL\b|\Z)", cell, sdf_text, flags=re.S)
+    return text, found
+
+
 def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
             netlist: Path | None = None, simdir: Path | None = None) -> SimResult:
     if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
@@ -891,13 +976,20 @@ def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
     (simdir / "tb.v").write_text(tb)
     # Icarus rounds annotated SDF delays to whole time units of the modules: every
     # module (bench, netlist, cell models) runs in 1ps/1ps and the SDF is in ps.
-    models = [platform_dir() / "verilog" / "sg13g2_stdcell.v"] + [s.verilog for s in row_cells()]
+    dcells = delay_cells() if sdf else []
+    models = [platform_dir() / "verilog" / "sg13g2_stdcell.v"] + [s.verilog for s in row_cells() if s not in dcells]
     mdir = simdir / "models"
     mdir.mkdir(exist_ok=True)
     srcs = [simdir / "tb.v"]
     for m in [netlist, *models]:
         dst = mdir / m.name
         dst.write_text(ps_timescale(m.read_text()))
+        srcs.append(dst)
+    for s in dcells:
+        dst = mdir / f"{s.name}_transport.v"
+        ins = list(s.inputs) + list(s.analog)
+        dst.write_text(TRANSPORT_MODEL.format(name=s.name, ports=", ".join([s.outputs[0]] + ins), out=s.outputs[0],
+                                              ins=", ".join(ins), a=s.inputs[0]))
         srcs.append(dst)
     if not sdf:
         return _sim_once(d, simdir, tb, srcs, words, chain_in, nchain, nwords, "")
@@ -910,9 +1002,11 @@ def run_sim(d: Design, sdf: Path | None, period: float, nwords: int = 64,
                             "the gate-level sim cannot sample those pins where STA does")
         skewed = edge_iopaths(skewed, {s.name: edge_order(s) for s in serialisers()})
         sdf_ps = simdir / f"block_ps_{end}.sdf"
-        sdf_ps.write_text(sdf_to_ps(skewed))
+        ps_text, delays = transport_delays(sdf_to_ps(skewed), dcells)
+        sdf_ps.write_text(ps_text)
         tb_end = simdir / f"tb_{end}.v"
-        tb_end.write_text(tb.replace(str(sdf), str(sdf_ps)))
+        defp = "".join(f"\n  defparam dut.{i}.RISE = {r};\n  defparam dut.{i}.FALL = {f};" for i, (r, f) in delays.items())
+        tb_end.write_text(tb.replace(str(sdf), str(sdf_ps)).replace("  wire ser, x_out;", "  wire ser, x_out;" + defp, 1))
         runs.append(_sim_once(d, simdir, tb_end, [tb_end] + srcs[1:], words, chain_in, nchain, nwords, end))
     worst = max(runs, key=lambda r: (not r.ok, r.bit_errors, len(r.chain_errors)))
     return worst
