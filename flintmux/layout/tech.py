@@ -70,6 +70,25 @@ def _rules() -> dict[str, float]:
         "V3.b": _P["Via3"].min_space,
         "V3.c1": _P["Via3"].min_bottom_enclosure[0].max(),   # Metal3 endcap enclosure of Via3
         "M4.c1": _P["Via3"].min_top_enclosure[0].max(),      # Metal4 endcap enclosure of Via3
+        # issue 20 (transmitter top): the supply stack from a slice strap (Metal3) up to the
+        # routed block's TopMetal power ring
+        "V4.a": _P["Via4"].width,
+        "V4.b": _P["Via4"].min_space,
+        "V4.c1": _P["Via4"].min_bottom_enclosure[0].max(),   # Metal4 endcap enclosure of Via4
+        "M5.c1": _P["Via4"].min_top_enclosure[0].max(),      # Metal5 endcap enclosure of Via4
+        "Vn.b1": 0.29,                                  # kit V2.b1..V4.b1: via space in arrays of 4 x 4 and more
+        "TV1.a": _P["TopVia1"].width,
+        "TV1.b": _P["TopVia1"].min_space,
+        "TV1.c": 0.10,                                  # kit TV1.c: Metal5 enclosure of TopVia1 (c4m: 0.01)
+        "TV1.d": _P["TopVia1"].min_top_enclosure[0].max(),   # TopMetal1 enclosure of TopVia1
+        "TV2.a": _P["TopVia2"].width,
+        "TV2.b": _P["TopVia2"].min_space,
+        "TV2.c": _P["TopVia2"].min_bottom_enclosure[0].max(),  # TopMetal1 enclosure of TopVia2
+        "TV2.d": _P["TopVia2"].min_top_enclosure[0].max(),     # TopMetal2 enclosure of TopVia2
+        "TM1.a": _P["TopMetal1"].min_width,
+        "TM1.b": _P["TopMetal1"].min_space,
+        "TM2.a": _P["TopMetal2"].min_width,
+        "TM2.b": _P["TopMetal2"].min_space,
         "M3.a": _P["Metal3"].min_width,
         "M3.b": _P["Metal3"].min_space,
         "M4.a": _P["Metal4"].min_width,
