@@ -103,15 +103,26 @@ def column_cdl(out: Path) -> Path:
         if name not in seen:
             seen.append(name)
             parts.append(SLICES[name].cdl.read_text())
-    # every slice pin is a column pin (the slices' labels), each once, supplies last
+    # every slice pin is a column pin (the slices' labels), each once, supplies last; a signal
+    # name that two different slices carry (the driver's and the termination's PAD) is two nets
+    # in the column (nothing joins them there), so each is a net of its own instance, not a port
+    def signals(name):
+        spec = SLICES[name]
+        return set(spec.outputs) | set(spec.inputs) | (set(spec.analog) - {"VBIAS"})
+    owners: dict[str, set[str]] = {}
+    for name in ORDER:
+        for p in signals(name):
+            owners.setdefault(p, set()).add(name)
     ports: dict[str, str] = {}
     inst = []
     for k, name in enumerate(ORDER):
         spec = SLICES[name]
         pins = list(spec.outputs) + list(spec.inputs) + list(spec.analog) + ["VDD", "VSS"]
-        for p in pins[:-2]:
-            ports.setdefault(p, "O" if p in spec.outputs else "I" if p in spec.inputs else "B")
-        inst.append(f"X{k} {' '.join(pins)} {name}")
+        nets = [f"{p}_X{k}" if len(owners.get(p, ())) > 1 else p for p in pins]
+        for p, n in zip(pins[:-2], nets[:-2]):
+            if n == p:
+                ports.setdefault(p, "O" if p in spec.outputs else "I" if p in spec.inputs else "B")
+        inst.append(f"X{k} {' '.join(nets)} {name}")
     ports.update(VDD="B", VSS="B")
     parts.append("\n".join([f"* {COLUMN}: assembled by flintmux.block.padstack from the hand CDLs",
                             f".SUBCKT {COLUMN} {' '.join(ports)}",
