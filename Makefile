@@ -60,14 +60,16 @@ char: setup
 	@$(PY) -m flintmux.char
 
 # Monte Carlo of the delay chains' and muxes' arcs (issue 16, phase 2) into reports/mc.toml and
-# reports/mc.md (one ngspice process per cell and corner; ~1.5 h on one core). Any cell of the
-# cell list: make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" (merges into the reports)
+# reports/mc.md (one ngspice process per cell and corner; 78 min on one core). Any cell of the
+# cell list: make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" (merges into the reports);
+# MC_JOBS=N runs N cell x corner jobs in parallel
 MC_CELLS ?= flintmux_dly2_1 flintmux_dly4_1 flintmux_dly8_1 flintmux_mux2tg_1 flintmux_mux2tg_2 \
             flintmux_mux2tg_4 flintmux_mux2ti_1 flintmux_mux2ti_2 flintmux_mux2ti_4 \
             flintmux_sermux_1 flintmux_sermux_2
 MC_ARGS  ?= --samples 300 --slow-samples 200 --seed 16
+MC_JOBS  ?= 1
 mc: setup
-	@$(PY) -m flintmux.char.mc --commit $(MC_ARGS) $(MC_CELLS)
+	@$(PY) -m flintmux.char.mc --commit --jobs $(MC_JOBS) $(MC_ARGS) $(MC_CELLS)
 
 # a versioned bundle (LEF, Liberty, Verilog, CDL, GDS, datasheets) in build/release/; refused
 # with one line while reports/unmet.toml lists a figure not met

@@ -1,6 +1,6 @@
 """Monte Carlo of delay arcs on Magic-extracted netlists with the kit's statistical models.
 
-    python -m flintmux.char.mc [--samples N] [--seed S] [--corner typ|slow ...] [--commit] [CELL ...]
+    python -m flintmux.char.mc [--samples N] [--seed S] [--corner typ|slow ...] [--jobs N] [--commit] [CELL ...]
 
 The kit's mechanism (cornerMOSlv.lib and its xschem example
 sg13g2_tests/mc_lv_nmos_cs_loop.sch): the statistical parameters are ``gauss``/``agauss``
@@ -45,6 +45,7 @@ import re
 import statistics
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -426,6 +427,11 @@ def merge(old_rows, old_runs, new_rows, new_runs):
 
 
 # ------------------------------------------------------------- command -------
+def _job(name: str, corner: str, mode: str, samples: int, seed: int, netlist: str) -> dict:
+    from flintmux.layout.library import get
+    return run_cell(get(name), corner, mode, samples, seed, netlist=Path(netlist))
+
+
 def main(argv=None) -> int:
     from flintmux.layout.library import select
     from flintmux.layout.template import ROOT
@@ -438,10 +444,14 @@ def main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=SEED, help=f"ngspice setseed (default {SEED})")
     ap.add_argument("--commit", action="store_true",
                     help=f"merge into the committed {REPORT_TOML} and {REPORT_MD} (default: build/mc/)")
+    ap.add_argument("--jobs", type=int, default=1,
+                    help="cell x corner jobs in parallel, one ngspice each (default 1)")
     a = ap.parse_args(argv)
     try:
         if a.samples < 2 or (a.slow_samples is not None and a.slow_samples < 2):
             raise ValueError("--samples / --slow-samples must be at least 2")
+        if a.jobs < 1:
+            raise ValueError("--jobs must be at least 1")
         specs = [s for s in select(a.cells) if s.kind == "row"]
         if not specs:
             raise FlowError("no row cell selected (the Monte Carlo runs on row cells' timing arcs)")
@@ -450,17 +460,25 @@ def main(argv=None) -> int:
         toml, md = out / REPORT_TOML if a.commit else out / "mc.toml", out / REPORT_MD if a.commit else out / "mc.md"
         rows, runs = read_toml(toml)
         t_all = time.monotonic()
-        for spec in specs:
-            for c in corners:
-                n = a.slow_samples if (c == "slow" and a.slow_samples) else a.samples
-                r = run_cell(spec, SHORT[c], CORNER_MODE[c], n, a.seed)
-                run = dict(cell=spec.name, corner=SHORT[c], mode=CORNER_MODE[c], samples=n, seed=a.seed,
+        from flintmux.char.core import _die_with_parent, prepare
+        # extracted once per cell here: the typ and slow jobs of a cell share the netlist
+        nets = {s.name: str(prepare(s, mc_root().resolve())) for s in specs}
+        # the longest jobs first (a serialiser's draw is two transients of a 59-device netlist)
+        todo = [(s.name, c, a.slow_samples if (c == "slow" and a.slow_samples) else a.samples)
+                for s in sorted(specs, key=lambda s: not s.sequential) for c in corners]
+        with ProcessPoolExecutor(max_workers=max(1, min(a.jobs, len(todo))), initializer=_die_with_parent) as ex:
+            futs = {ex.submit(_job, name, SHORT[c], CORNER_MODE[c], n, a.seed, nets[name]): (name, c, n)
+                    for name, c, n in todo}
+            for f in as_completed(futs):
+                name, c, n = futs[f]
+                r = f.result()
+                run = dict(cell=name, corner=SHORT[c], mode=CORNER_MODE[c], samples=n, seed=a.seed,
                            seconds=round(r["seconds"], 1), netlist=r["netlist"])
                 rows, runs = merge(rows, runs, rows_of(r), [run])
-                write_toml(toml, _order(rows), runs)           # after every cell: a stop loses one cell
+                write_toml(toml, _order(rows), runs)           # after every job: a stop loses only the running ones
                 write_md(md, rows, runs)
                 worst = max(r["arcs"], key=lambda x: x["sigma"])
-                print(f"[mc]  {spec.name:24s} {c:4s} {n:4d} draws  max sigma {worst['sigma'] * 1e12:6.2f} ps "
+                print(f"[mc]  {name:24s} {c:4s} {n:4d} draws  max sigma {worst['sigma'] * 1e12:6.2f} ps "
                       f"({worst['arc']} {worst['edge']})  ({r['seconds']:.0f}s)", flush=True)
         print(f"[mc]  {toml}  {md}  ({time.monotonic() - t_all:.0f}s)")
     except (FlowError, ValueError) as exc:

@@ -292,7 +292,8 @@ xschem loop). Point: 50 ps slew, 10 fF x drive; every input's first arc, seriali
 per D0/D1 slot and their per-sample difference. Mean, sigma and 3-sigma per arc go to
 reports/mc.md and reports/mc.toml, which the datasheets read (regenerate them with
 `python -m flintmux.views.datasheet --commit CELL ...`). Any cell of the list can be rerun
-and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2"`.
+and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" MC_JOBS=4`
+(the full run took 78 min on one core, a serialiser's typ run 11-20 min of it).
 `make check` (tests/test_mc.py, ~20 s) runs 20 draws of flintmux_dly2_1 at two seeds and
 asserts non-zero sigmas within x2 of each other and of the committed run, a seed
 reproduces its draws, and the nominal section (sigma 0) fails the check; each committed
