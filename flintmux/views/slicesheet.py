@@ -138,14 +138,11 @@ def render(spec) -> str:
             L.append(f"| {corner} | " + " | ".join(f"{v:.4g}" for v in vals) + " |")
         if m.get("note"):
             L += ["", m["note"]]
-<<<<<<< HEAD
     if kind_of(spec.name) == "drv":
         L += impedance_section()
-=======
     if kind_of(spec.name) == "term":           # issue 19: its measured tables (reports/term.toml)
         from flintmux.views.termsheet import section
         L += section()
->>>>>>> term
     L += ["", "## Checks (make check: tests/test_slices.py)", "",
           "- kit DRC --no_density: zero, in a column tap / slice / slice / tap (alternately mirrored), "
           "two columns side by side",
