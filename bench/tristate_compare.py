@@ -294,7 +294,8 @@ WHY = """\
   floating Y crosses 20 % / 80 % in 1.6-1.7 ns against the Z check's 1.9 ns (`Z settling`;
   the old x16 took 1.45-1.79 ns). Liberty 0.75 typ / 0.73 slow of sg13g2_ebufn_4 at 160 fF
   (schematic 0.69 / 0.66, reports/tristate_sizing.md; the extracted cell is 7-10 % slower
-  from wiring: three Metal2 tracks and the PG/NG poly bars), 17.1x tbuf_1's drive. C(A) is
+  from wiring: three Metal2 tracks and the PG/NG poly bars), 14.8x the drive of tbuf_1 as
+  widened below (17.1x the old one). C(A) is
   1.06 fF per unit of drive against ebufn_8's 0.72 (A drives two NAND and two NOR gates of
   0.86 / 1.20 um; 22 % less than the old tbuf_16 in this bench). Paid for: enable and
   disable go through two stages (inverter, then NAND / NOR) instead of one, disable 88 ps
@@ -333,16 +334,28 @@ WHY = """\
   14-19 % optimistic behind sg13g2_inv_1 and 8-14 % behind inv_4 (the stacked x16: 3-8 %),
   all of it in the waveform-shape part, while the simulated in-context delay itself is no
   worse than the stacked x16's (behind inv_4 198.5 / 172.7 ps against 216.1 / 168.7) and
-  the driver sees 23 fF instead of 51. An active pre-driver in the characterization deck
-  (issue 15's lead) is what would fold this into the table.
+  the driver sees 23 fF instead of 51. Wider transmission gates do not help: at schematic
+  level (bench.in_context's two passes on the gating variants) one to three fingers per
+  gate all read -12 .. -18 % behind inv_1 and -6 .. -12 % behind inv_4: the error is the
+  input tail against the unstacked output pair's crossover, not the gates' resistance. An
+  active pre-driver in the characterization deck (issue 15's lead) is what would fold
+  this into the table.
+  Enable 108 / 85 ps and disable 93 ps at 10 fF go through the enable inverter and the
+  gates (sg13g2_einvn_8: 62 / 111 and 55 ps); leakage 750 pW (einvn_8 544).
 * **tbuf_4 (meets).** Redrawn with tbuf_16's NAND/NOR pre-drivers at one finger per device
   and 2 unstacked output fingers (tbufnn.py pre_fingers=1): NAND, enable inverter (two
   fingers: its rail columns join NAND and NOR on one diffusion) and NOR, then the output on
   its own diffusion, 12 sites (21.8 um2, was 13 sites; the column estimate had said 14).
-  Schematic 0.88 / 0.87 of ebufn_2 at 40 fF, Liberty 0.92 typ / 0.91 slow (was 1.09 /
-  1.07); 3.86x the new tbuf_1's drive (Liberty slope), 3.77x its current (schematic). Paid
-  for: C(A) 9.0 fF (was 4.6: A now drives a NAND and a NOR gate of 0.86 / 1.20 um instead
-  of one pre-inverter), TE_B 13.4 fF, and enable / disable through two stages as tbuf_16.
+  The pre-driver diffusion has 0.64 um NMOS (wn_pre): with 0.86 um the NAND pulled PG down
+  (Y rise) faster than the NOR's series PMOS pulled NG up (Y fall), 92.5 / 109.8 ps in the
+  Liberty, and as the tx4 block's clock buffer that skew widened the final clock's duty
+  cycle until the gate-level simulation at 5 % above the typ STA limit sampled the shortened
+  D1 bits wrong (tests/test_block.py); balanced it reads 107.0 / 106.8 ps and the block is
+  back to 3.35 Gb/s typ with no bit errors. Schematic 0.91 / 0.90 of ebufn_2 at 40 fF
+  (0.88 / 0.87 unbalanced), Liberty 0.96 typ / 0.95 slow (was 1.09 / 1.07); 3.84x the new
+  tbuf_1's drive (Liberty slope). Paid for: C(A) 8.2 fF (was 4.6: A now drives a NAND and
+  a NOR gate instead of one pre-inverter), TE_B 12 fF, and enable / disable through two
+  stages as tbuf_16.
 * **Input capacitance per unit of drive** is above the kit's where our x1 (half the
   kit's x2) carries the fixed enable inverter and pre-inverter, and at the NAND/NOR
   buffers, whose A drives two gates (a NAND's and a NOR's) per output side.

@@ -74,7 +74,7 @@ class Cand:
             return nandnor_subckt(name, **p)
         if self.gen == "tbufnn":                  # drawn: 2- or 1-finger pre-drivers, 2-finger enable inverter
             return nandnor_subckt(name, f=p["fingers"], m=p.get("pre_fingers", 2), te=2,
-                                  wn=p["wn"], wp=p["wp"])
+                                  wn=p["wn"], wp=p["wp"], wn_pre=p.get("wn_pre"))
         if self.gen == "tinvtg":                  # drawn: gated output gates (tinvtg.py)
             return tinvtg_subckt(name, f=p["fingers"], wn=p["wn"], wp=p["wp"])
         if self.gen == "tinv":                    # pilot: one stack, data devices at Y
@@ -110,21 +110,24 @@ class Cand:
         return "\n".join(lines + [".ends", ""])
 
 
-def nandnor_subckt(name: str, *, f: int, m: int, te: int = 1, wn: float = 0.86, wp: float = 1.20) -> str:
+def nandnor_subckt(name: str, *, f: int, m: int, te: int = 1, wn: float = 0.86, wp: float = 1.20,
+                   wn_pre: float | None = None) -> str:
     """Tri-state buffer with NAND/NOR pre-drivers and an unstacked output pair:
     PG = NAND(A, TE) drives the output PMOS, NG = NOR(A, TE_B) the output NMOS
     (f fingers each); m fingers per pre-driver device. No stack at Y: the same drive
     with half the output width of a stacked tri-state, and Y in high impedance sees only
-    the f output drains."""
+    the f output drains. wn_pre: the pre-drivers' (and enable inverter's) NMOS width, if
+    not wn (tbufnn.py's one-finger x4 balances rise and fall with it)."""
     def d(nm, dn, g, s_, b, model, w, ng):
         return f"X{nm} {dn} {g} {s_} {b} {model} w={w * ng:.3f}u l=0.13u ng={ng} m=1"
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    wq = wn if wn_pre is None else wn_pre
     return "\n".join([
         f".subckt {name} A TE_B Y VDD VSS",
-        d("MT0", "TE", "TE_B", "VSS", "VSS", n, wn, te), d("MT1", "TE", "TE_B", "VDD", "VDD", p, wp, te),
-        d("MA0", "PG", "A", "x1", "VSS", n, wn, m), d("MA1", "x1", "TE", "VSS", "VSS", n, wn, m),
+        d("MT0", "TE", "TE_B", "VSS", "VSS", n, wq, te), d("MT1", "TE", "TE_B", "VDD", "VDD", p, wp, te),
+        d("MA0", "PG", "A", "x1", "VSS", n, wq, m), d("MA1", "x1", "TE", "VSS", "VSS", n, wq, m),
         d("MA2", "PG", "A", "VDD", "VDD", p, wp, m), d("MA3", "PG", "TE", "VDD", "VDD", p, wp, m),
-        d("MB0", "NG", "A", "VSS", "VSS", n, wn, m), d("MB1", "NG", "TE_B", "VSS", "VSS", n, wn, m),
+        d("MB0", "NG", "A", "VSS", "VSS", n, wq, m), d("MB1", "NG", "TE_B", "VSS", "VSS", n, wq, m),
         d("MB2", "NG", "A", "x2", "VDD", p, wp, m), d("MB3", "x2", "TE_B", "VDD", "VDD", p, wp, m),
         d("MO0", "Y", "NG", "VSS", "VSS", n, wn, f), d("MO1", "Y", "PG", "VDD", "VDD", p, wp, f),
         ".ends", ""])
@@ -222,6 +225,10 @@ def candidates() -> list[Cand]:
     # column estimate above said 14): 2 output fingers = 4x the 0.86/1.20 x1 within 15 %
     c.append(Cand("tbuf4 NAND/NOR f2 pre1 (tbufnn)", "tbuf", 4, "tbufnn",
                   dict(fingers=2, pre_fingers=1, **W)))
+    # ... with narrower pre-driver NMOS: slows the Y rise to the Y fall (clock-buffer balance)
+    for wq in (0.74, 0.64):
+        c.append(Cand(f"tbuf4 NAND/NOR f2 pre1 wn_pre {wq} (tbufnn)", "tbuf", 4, "tbufnn",
+                      dict(fingers=2, pre_fingers=1, wn_pre=wq, **W)))
     # drawn NAND/NOR buffers (flintmux/layout/generators/tbufnn.py): output fingers
     for f in (6, 8, 10):
         c.append(Cand(f"tbuf16 NAND/NOR f{f} (tbufnn)", "tbuf", 16, "tbufnn", dict(fingers=f, **W)))

@@ -52,21 +52,21 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
   cell (flintmux_tbuf_4) {
     area : 21.7728;
     cell_footprint : "tbuf";
-    cell_leakage_power : 496.4;
+    cell_leakage_power : 467.2;
     leakage_power () {
-      value : 923.7;
+      value : 863.1;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 251.8;
+      value : 250.7;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 646.4;
+      value : 593.4;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 163.8;
+      value : 161.8;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04955, 0.0667, 0.1175, 0.2482, 0.5414, 1.032", \
-            "0.07448, 0.09226, 0.1435, 0.2748, 0.5683, 1.058", \
-            "0.1145, 0.136, 0.189, 0.3215, 0.6155, 1.105", \
-            "0.1894, 0.2246, 0.2893, 0.4234, 0.7185, 1.209", \
-            "0.2458, 0.2945, 0.3774, 0.5197, 0.8203, 1.311" \
+            "0.05826, 0.07689, 0.1288, 0.2597, 0.5528, 1.043", \
+            "0.08509, 0.1038, 0.1561, 0.2874, 0.5809, 1.07", \
+            "0.134, 0.1571, 0.2117, 0.3442, 0.6384, 1.128", \
+            "0.239, 0.276, 0.3431, 0.4775, 0.7723, 1.263", \
+            "0.3336, 0.3841, 0.47, 0.6132, 0.9127, 1.403" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01472, 0.03303, 0.1031, 0.2943, 0.7255, 1.444", \
-            "0.01682, 0.03428, 0.1033, 0.2946, 0.7254, 1.444", \
-            "0.02535, 0.04061, 0.1061, 0.2958, 0.7255, 1.444", \
-            "0.04817, 0.06507, 0.1196, 0.3005, 0.7287, 1.446", \
-            "0.07061, 0.09127, 0.1433, 0.3148, 0.7372, 1.45" \
+            "0.01686, 0.03529, 0.1045, 0.2952, 0.7264, 1.445", \
+            "0.01844, 0.03608, 0.1048, 0.2952, 0.7265, 1.445", \
+            "0.02781, 0.04362, 0.1082, 0.2966, 0.7264, 1.445", \
+            "0.05143, 0.06908, 0.1231, 0.3017, 0.7295, 1.447", \
+            "0.07463, 0.09612, 0.1485, 0.3163, 0.737, 1.45" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0583, 0.07474, 0.1167, 0.2171, 0.4406, 0.8149", \
-            "0.08277, 0.0997, 0.1423, 0.2431, 0.4672, 0.8405", \
-            "0.122, 0.1426, 0.1886, 0.2922, 0.5168, 0.8901", \
-            "0.1988, 0.231, 0.2886, 0.3953, 0.6216, 0.997", \
-            "0.2598, 0.3037, 0.3773, 0.4941, 0.727, 1.103" \
+            "0.05662, 0.07285, 0.1146, 0.215, 0.4386, 0.8127", \
+            "0.08023, 0.09712, 0.1395, 0.2403, 0.4644, 0.8378", \
+            "0.1152, 0.1358, 0.1815, 0.285, 0.5096, 0.8829", \
+            "0.1695, 0.2018, 0.2597, 0.3662, 0.5923, 0.9675", \
+            "0.1975, 0.2419, 0.3163, 0.4328, 0.665, 1.041" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01493, 0.02927, 0.07892, 0.2153, 0.5264, 1.045", \
-            "0.01697, 0.03043, 0.07935, 0.2155, 0.5265, 1.045", \
-            "0.025, 0.03771, 0.08443, 0.2185, 0.527, 1.045", \
-            "0.04562, 0.05978, 0.1001, 0.2256, 0.5322, 1.049", \
-            "0.0664, 0.08328, 0.1237, 0.2424, 0.5429, 1.055" \
+            "0.01473, 0.02904, 0.07873, 0.2152, 0.5263, 1.045", \
+            "0.01696, 0.03037, 0.07917, 0.2156, 0.5264, 1.045", \
+            "0.02538, 0.03788, 0.08426, 0.2187, 0.5269, 1.045", \
+            "0.04705, 0.06141, 0.1009, 0.2257, 0.5322, 1.049", \
+            "0.06876, 0.08619, 0.1259, 0.2426, 0.5427, 1.055" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.067, 0.08359, 0.1341, 0.2648, 0.5589, 1.048", \
-            "0.08625, 0.103, 0.1538, 0.2847, 0.5786, 1.068", \
-            "0.1117, 0.1285, 0.1793, 0.3134, 0.6051, 1.094", \
-            "0.157, 0.1748, 0.226, 0.3579, 0.6513, 1.14", \
-            "0.1873, 0.2066, 0.2586, 0.39, 0.6835, 1.173" \
+            "0.07517, 0.09331, 0.1449, 0.2758, 0.5701, 1.059", \
+            "0.09249, 0.1107, 0.1628, 0.2943, 0.5883, 1.077", \
+            "0.1123, 0.1306, 0.1825, 0.315, 0.6077, 1.097", \
+            "0.1353, 0.1544, 0.2067, 0.3386, 0.6322, 1.121", \
+            "0.1353, 0.156, 0.2092, 0.3408, 0.6343, 1.123" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01569, 0.03371, 0.1032, 0.2943, 0.7256, 1.444", \
-            "0.01575, 0.03389, 0.1034, 0.2947, 0.7256, 1.444", \
-            "0.01598, 0.034, 0.1033, 0.2949, 0.7257, 1.444", \
-            "0.01792, 0.03545, 0.1039, 0.295, 0.7256, 1.444", \
-            "0.02069, 0.0377, 0.1048, 0.2951, 0.7258, 1.444" \
+            "0.01803, 0.03622, 0.1048, 0.2953, 0.7266, 1.445", \
+            "0.01812, 0.03634, 0.1048, 0.2958, 0.7265, 1.445", \
+            "0.01823, 0.03648, 0.105, 0.2958, 0.7265, 1.445", \
+            "0.02005, 0.03775, 0.1054, 0.2957, 0.7264, 1.445", \
+            "0.02284, 0.04015, 0.1065, 0.2957, 0.7266, 1.445" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06191, 0.07803, 0.12, 0.2203, 0.4439, 0.8178", \
-            "0.08254, 0.09912, 0.1413, 0.2421, 0.4663, 0.8396", \
-            "0.1154, 0.136, 0.1818, 0.2842, 0.5085, 0.8817", \
-            "0.1809, 0.2124, 0.2708, 0.3788, 0.6048, 0.9788", \
-            "0.2274, 0.2692, 0.3419, 0.4613, 0.6961, 1.072" \
+            "0.06004, 0.07593, 0.1177, 0.2179, 0.4416, 0.8154", \
+            "0.08054, 0.09697, 0.139, 0.2396, 0.4639, 0.8372", \
+            "0.1103, 0.1308, 0.1765, 0.2787, 0.503, 0.8762", \
+            "0.1545, 0.1867, 0.2454, 0.3532, 0.579, 0.9529", \
+            "0.1703, 0.2132, 0.2871, 0.4061, 0.6399, 1.016" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0162, 0.03042, 0.07931, 0.2153, 0.5266, 1.045", \
-            "0.01736, 0.03111, 0.07969, 0.2157, 0.5265, 1.046", \
-            "0.02389, 0.03764, 0.08414, 0.2177, 0.5268, 1.046", \
-            "0.04222, 0.05753, 0.1005, 0.2264, 0.5311, 1.048", \
-            "0.05968, 0.07758, 0.1216, 0.2444, 0.5445, 1.054" \
+            "0.01597, 0.03013, 0.07912, 0.2153, 0.5266, 1.045", \
+            "0.01721, 0.03086, 0.07947, 0.2157, 0.5265, 1.046", \
+            "0.02406, 0.03768, 0.084, 0.2175, 0.5267, 1.046", \
+            "0.04382, 0.05902, 0.1012, 0.2263, 0.531, 1.048", \
+            "0.06245, 0.08036, 0.1236, 0.2444, 0.5439, 1.054" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02488, 0.02488, 0.02488, 0.02488, 0.02488, 0.02488", \
-            "0.04919, 0.04919, 0.04919, 0.04919, 0.04919, 0.04919", \
-            "0.08104, 0.08104, 0.08104, 0.08104, 0.08104, 0.08104", \
-            "0.1312, 0.1312, 0.1312, 0.1312, 0.1312, 0.1312", \
-            "0.1608, 0.1608, 0.1608, 0.1608, 0.1608, 0.1608" \
+            "0.02911, 0.02911, 0.02911, 0.02911, 0.02911, 0.02911", \
+            "0.05665, 0.05665, 0.05665, 0.05665, 0.05665, 0.05665", \
+            "0.09778, 0.09778, 0.09778, 0.09778, 0.09778, 0.09778", \
+            "0.1783, 0.1783, 0.1783, 0.1783, 0.1783, 0.1783", \
+            "0.2453, 0.2453, 0.2453, 0.2453, 0.2453, 0.2453" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01308, 0.01308, 0.01308, 0.01308, 0.01308, 0.01308", \
-            "0.03689, 0.03689, 0.03689, 0.03689, 0.03689, 0.03689", \
-            "0.09301, 0.09301, 0.09301, 0.09301, 0.09301, 0.09301", \
-            "0.2694, 0.2694, 0.2694, 0.2694, 0.2694, 0.2694", \
-            "0.4744, 0.4744, 0.4744, 0.4744, 0.4744, 0.4744" \
+            "0.01568, 0.01568, 0.01568, 0.01568, 0.01568, 0.01568", \
+            "0.04006, 0.04006, 0.04006, 0.04006, 0.04006, 0.04006", \
+            "0.09819, 0.09819, 0.09819, 0.09819, 0.09819, 0.09819", \
+            "0.2759, 0.2759, 0.2759, 0.2759, 0.2759, 0.2759", \
+            "0.4799, 0.4799, 0.4799, 0.4799, 0.4799, 0.4799" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04291, 0.04291, 0.04291, 0.04291, 0.04291, 0.04291", \
-            "0.0624, 0.0624, 0.0624, 0.0624, 0.0624, 0.0624", \
-            "0.08986, 0.08986, 0.08986, 0.08986, 0.08986, 0.08986", \
-            "0.1396, 0.1396, 0.1396, 0.1396, 0.1396, 0.1396", \
-            "0.1743, 0.1743, 0.1743, 0.1743, 0.1743, 0.1743" \
+            "0.04383, 0.04383, 0.04383, 0.04383, 0.04383, 0.04383", \
+            "0.06613, 0.06613, 0.06613, 0.06613, 0.06613, 0.06613", \
+            "0.1002, 0.1002, 0.1002, 0.1002, 0.1002, 0.1002", \
+            "0.1744, 0.1744, 0.1744, 0.1744, 0.1744, 0.1744", \
+            "0.2413, 0.2413, 0.2413, 0.2413, 0.2413, 0.2413" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01776, 0.01776, 0.01776, 0.01776, 0.01776, 0.01776", \
-            "0.01992, 0.01992, 0.01992, 0.01992, 0.01992, 0.01992", \
-            "0.02794, 0.02794, 0.02794, 0.02794, 0.02794, 0.02794", \
-            "0.05173, 0.05173, 0.05173, 0.05173, 0.05173, 0.05173", \
-            "0.07459, 0.07459, 0.07459, 0.07459, 0.07459, 0.07459" \
+            "0.01717, 0.01717, 0.01717, 0.01717, 0.01717, 0.01717", \
+            "0.01979, 0.01979, 0.01979, 0.01979, 0.01979, 0.01979", \
+            "0.0283, 0.0283, 0.0283, 0.0283, 0.0283, 0.0283", \
+            "0.0526, 0.0526, 0.0526, 0.0526, 0.0526, 0.0526", \
+            "0.07617, 0.07617, 0.07617, 0.07617, 0.07617, 0.07617" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01112, 0.01204, 0.01256, 0.01233, 0.01228, 0.01298", \
-            "0.01015, 0.01077, 0.01156, 0.01198, 0.01181, 0.01184", \
-            "0.01383, 0.01414, 0.0148, 0.01535, 0.01582, 0.01592", \
-            "0.0355, 0.03562, 0.03608, 0.03666, 0.03708, 0.03731", \
-            "0.06684, 0.06697, 0.06741, 0.06796, 0.06844, 0.06874" \
+            "0.011, 0.01192, 0.01253, 0.01244, 0.01231, 0.01289", \
+            "0.01003, 0.01063, 0.01144, 0.01175, 0.01172, 0.01175", \
+            "0.013, 0.0133, 0.01394, 0.01458, 0.01475, 0.01485", \
+            "0.03109, 0.03117, 0.03161, 0.03215, 0.03257, 0.03279", \
+            "0.05752, 0.0576, 0.05801, 0.05855, 0.05902, 0.05931" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0306, 0.03165, 0.03212, 0.03187, 0.03082, 0.03096", \
-            "0.03003, 0.0308, 0.03158, 0.03182, 0.03149, 0.03084", \
-            "0.03412, 0.03456, 0.03536, 0.03598, 0.03599, 0.03542", \
-            "0.05619, 0.05639, 0.05702, 0.05769, 0.05805, 0.05797", \
-            "0.0877, 0.0879, 0.08849, 0.08915, 0.08966, 0.08985" \
+            "0.02951, 0.03056, 0.03101, 0.03079, 0.0298, 0.02983", \
+            "0.02879, 0.02956, 0.03042, 0.0311, 0.0303, 0.02966", \
+            "0.03214, 0.03253, 0.03331, 0.03392, 0.03399, 0.03352", \
+            "0.05084, 0.05092, 0.05147, 0.0521, 0.05247, 0.05238", \
+            "0.07755, 0.0776, 0.07809, 0.07873, 0.07922, 0.07942" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03522, 0.03522, 0.03516, 0.03519, 0.03548, 0.0354", \
-            "0.0359, 0.03589, 0.03607, 0.03585, 0.03595, 0.03595", \
-            "0.04136, 0.04136, 0.04139, 0.04234, 0.04263, 0.04263", \
-            "0.06734, 0.06734, 0.06736, 0.06704, 0.06698, 0.06699", \
-            "0.1037, 0.1036, 0.1037, 0.1036, 0.1037, 0.1037" \
+            "0.0336, 0.03361, 0.03359, 0.03364, 0.03379, 0.03376", \
+            "0.03404, 0.03403, 0.03416, 0.03412, 0.03423, 0.03422", \
+            "0.03859, 0.03859, 0.03869, 0.03908, 0.03931, 0.03932", \
+            "0.0606, 0.0606, 0.0606, 0.06072, 0.06076, 0.06077", \
+            "0.09143, 0.09143, 0.09143, 0.09133, 0.09131, 0.0913" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03857, 0.0386, 0.03853, 0.03843, 0.03812, 0.03858", \
-            "0.03932, 0.03933, 0.0394, 0.04026, 0.03977, 0.03977", \
-            "0.04628, 0.04627, 0.04628, 0.04622, 0.04648, 0.04648", \
-            "0.08251, 0.08252, 0.08255, 0.08262, 0.0825, 0.08251", \
-            "0.1334, 0.1335, 0.1336, 0.1336, 0.1336, 0.1336" \
+            "0.03647, 0.0365, 0.03643, 0.03639, 0.03615, 0.03652", \
+            "0.03701, 0.03702, 0.03712, 0.038, 0.03761, 0.03761", \
+            "0.04275, 0.04275, 0.04274, 0.04286, 0.0427, 0.0427", \
+            "0.07335, 0.07337, 0.07339, 0.07341, 0.07347, 0.07347", \
+            "0.1167, 0.1167, 0.1167, 0.1168, 0.1168, 0.1168" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.009317;
-      rise_capacitance : 0.009282;
-      rise_capacitance_range (0.006939, 0.01163);
-      fall_capacitance : 0.009352;
-      fall_capacitance_range (0.007078, 0.01163);
+      capacitance : 0.008532;
+      rise_capacitance : 0.008506;
+      rise_capacitance_range (0.006393, 0.01062);
+      fall_capacitance : 0.008558;
+      fall_capacitance_range (0.006497, 0.01062);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.004974");
+          values ("-0.004896");
         }
         fall_power (scalar) {
-          values ("0.005551");
+          values ("0.005328");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01411;
-      rise_capacitance : 0.01411;
-      rise_capacitance_range (0.0135, 0.01473);
-      fall_capacitance : 0.01411;
-      fall_capacitance_range (0.0135, 0.01473);
+      capacitance : 0.01266;
+      rise_capacitance : 0.01266;
+      rise_capacitance_range (0.01211, 0.01321);
+      fall_capacitance : 0.01266;
+      fall_capacitance_range (0.01211, 0.01321);
     }
   }
 }

@@ -52,21 +52,21 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
   cell (flintmux_tbuf_4) {
     area : 21.7728;
     cell_footprint : "tbuf";
-    cell_leakage_power : 1935;
+    cell_leakage_power : 1830;
     leakage_power () {
-      value : 1834;
+      value : 1574;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 2024;
+      value : 2012;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 2172;
+      value : 2068;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 1710;
+      value : 1664;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1129, 0.153, 0.2766, 0.5985, 1.326, 2.536", \
-            "0.141, 0.1807, 0.3051, 0.6284, 1.355, 2.565", \
-            "0.2193, 0.2617, 0.3873, 0.7111, 1.438, 2.648", \
-            "0.3731, 0.4324, 0.5642, 0.8894, 1.616, 2.826", \
-            "0.4833, 0.5622, 0.7093, 1.034, 1.761, 2.972" \
+            "0.1369, 0.1802, 0.306, 0.628, 1.355, 2.565", \
+            "0.1642, 0.2071, 0.3333, 0.6569, 1.383, 2.593", \
+            "0.2513, 0.2964, 0.4232, 0.7473, 1.474, 2.684", \
+            "0.4436, 0.5068, 0.6428, 0.9685, 1.695, 2.905", \
+            "0.5962, 0.6793, 0.8322, 1.157, 1.885, 3.095" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03354, 0.07738, 0.2475, 0.7093, 1.749, 3.483", \
-            "0.03385, 0.07763, 0.2478, 0.7095, 1.749, 3.483", \
-            "0.04134, 0.08242, 0.2484, 0.7095, 1.749, 3.483", \
-            "0.0764, 0.1097, 0.2583, 0.7141, 1.751, 3.483", \
-            "0.109, 0.1457, 0.2759, 0.718, 1.755, 3.485" \
+            "0.03876, 0.08244, 0.2504, 0.7114, 1.751, 3.485", \
+            "0.03894, 0.08275, 0.2507, 0.7117, 1.751, 3.485", \
+            "0.0455, 0.08637, 0.2511, 0.7115, 1.751, 3.485", \
+            "0.08301, 0.1176, 0.2636, 0.7163, 1.753, 3.485", \
+            "0.1174, 0.1554, 0.2838, 0.7213, 1.757, 3.487" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1412, 0.1805, 0.2827, 0.5314, 1.092, 2.023", \
-            "0.1659, 0.2049, 0.3076, 0.5576, 1.117, 2.048", \
-            "0.245, 0.2873, 0.392, 0.6427, 1.202, 2.134", \
-            "0.4, 0.4571, 0.5735, 0.8292, 1.392, 2.323", \
-            "0.5129, 0.5863, 0.7189, 0.9762, 1.539, 2.474" \
+            "0.1364, 0.1751, 0.2768, 0.5255, 1.086, 2.017", \
+            "0.1614, 0.1999, 0.3021, 0.552, 1.111, 2.043", \
+            "0.2383, 0.2802, 0.3846, 0.6352, 1.195, 2.126", \
+            "0.3794, 0.4362, 0.552, 0.8071, 1.37, 2.301", \
+            "0.4685, 0.5418, 0.6742, 0.9307, 1.493, 2.428" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0358, 0.06977, 0.1888, 0.518, 1.267, 2.516", \
-            "0.03612, 0.07015, 0.1892, 0.5181, 1.267, 2.516", \
-            "0.04357, 0.07559, 0.1903, 0.5182, 1.267, 2.516", \
-            "0.07747, 0.1051, 0.2087, 0.5297, 1.272, 2.516", \
-            "0.1089, 0.1389, 0.2309, 0.5349, 1.28, 2.524" \
+            "0.03527, 0.06915, 0.1885, 0.518, 1.267, 2.516", \
+            "0.03561, 0.06954, 0.1887, 0.5182, 1.267, 2.516", \
+            "0.0434, 0.07537, 0.1904, 0.5181, 1.267, 2.516", \
+            "0.07872, 0.1059, 0.2085, 0.5295, 1.272, 2.516", \
+            "0.1111, 0.1415, 0.232, 0.5349, 1.28, 2.524" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1532, 0.1915, 0.3125, 0.6319, 1.348, 2.54", \
-            "0.1853, 0.2238, 0.3453, 0.663, 1.378, 2.569", \
-            "0.2441, 0.2826, 0.4052, 0.7237, 1.439, 2.63", \
-            "0.3524, 0.3915, 0.5135, 0.8316, 1.546, 2.738", \
-            "0.4333, 0.4737, 0.596, 0.914, 1.629, 2.82" \
+            "0.1756, 0.2173, 0.3402, 0.6604, 1.376, 2.568", \
+            "0.2065, 0.2483, 0.372, 0.69, 1.405, 2.596", \
+            "0.2604, 0.3024, 0.4265, 0.7456, 1.461, 2.652", \
+            "0.3502, 0.3925, 0.5164, 0.8348, 1.55, 2.741", \
+            "0.4056, 0.4489, 0.5731, 0.8914, 1.606, 2.798" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03576, 0.07888, 0.2478, 0.7095, 1.75, 3.484", \
-            "0.0358, 0.07894, 0.248, 0.7097, 1.75, 3.484", \
-            "0.0361, 0.07917, 0.2483, 0.7096, 1.75, 3.484", \
-            "0.03725, 0.07999, 0.2481, 0.7097, 1.75, 3.484", \
-            "0.03999, 0.08192, 0.2488, 0.7097, 1.75, 3.484" \
+            "0.04151, 0.08453, 0.251, 0.7117, 1.752, 3.486", \
+            "0.04161, 0.0848, 0.2514, 0.7118, 1.752, 3.486", \
+            "0.04175, 0.08486, 0.2513, 0.7117, 1.752, 3.486", \
+            "0.04257, 0.08546, 0.2515, 0.7118, 1.752, 3.486", \
+            "0.04488, 0.08698, 0.2521, 0.7119, 1.752, 3.486" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.147, 0.1854, 0.2873, 0.5349, 1.093, 2.02", \
-            "0.1761, 0.2145, 0.3167, 0.5653, 1.122, 2.049", \
-            "0.2495, 0.2903, 0.3933, 0.6423, 1.199, 2.126", \
-            "0.3998, 0.4559, 0.5728, 0.8257, 1.383, 2.31", \
-            "0.5102, 0.5829, 0.7176, 0.9755, 1.534, 2.462" \
+            "0.1416, 0.1794, 0.2808, 0.5285, 1.086, 2.013", \
+            "0.1713, 0.2092, 0.3108, 0.5594, 1.116, 2.043", \
+            "0.2441, 0.2844, 0.387, 0.6358, 1.192, 2.12", \
+            "0.3851, 0.441, 0.5575, 0.81, 1.367, 2.294", \
+            "0.4726, 0.5462, 0.6814, 0.9387, 1.496, 2.424" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0389, 0.07238, 0.1897, 0.5182, 1.267, 2.517", \
-            "0.03896, 0.07243, 0.19, 0.5181, 1.267, 2.517", \
-            "0.04348, 0.07573, 0.1906, 0.5184, 1.267, 2.517", \
-            "0.07114, 0.1026, 0.2086, 0.5259, 1.27, 2.517", \
-            "0.1009, 0.1342, 0.232, 0.5344, 1.275, 2.521" \
+            "0.0383, 0.07166, 0.1892, 0.5181, 1.267, 2.517", \
+            "0.03832, 0.07186, 0.1896, 0.5182, 1.267, 2.517", \
+            "0.043, 0.07519, 0.1905, 0.5183, 1.267, 2.517", \
+            "0.07171, 0.1028, 0.2084, 0.5256, 1.27, 2.517", \
+            "0.1036, 0.1366, 0.2331, 0.5342, 1.275, 2.52" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04553, 0.04553, 0.04553, 0.04553, 0.04553, 0.04553", \
-            "0.08172, 0.08172, 0.08172, 0.08172, 0.08172, 0.08172", \
-            "0.1457, 0.1457, 0.1457, 0.1457, 0.1457, 0.1457", \
-            "0.2617, 0.2617, 0.2617, 0.2617, 0.2617, 0.2617", \
-            "0.337, 0.337, 0.337, 0.337, 0.337, 0.337" \
+            "0.0553, 0.0553, 0.0553, 0.0553, 0.0553, 0.0553", \
+            "0.09075, 0.09075, 0.09075, 0.09075, 0.09075, 0.09075", \
+            "0.1691, 0.1691, 0.1691, 0.1691, 0.1691, 0.1691", \
+            "0.3235, 0.3235, 0.3235, 0.3235, 0.3235, 0.3235", \
+            "0.442, 0.442, 0.442, 0.442, 0.442, 0.442" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0253, 0.0253, 0.0253, 0.0253, 0.0253, 0.0253", \
-            "0.04537, 0.04537, 0.04537, 0.04537, 0.04537, 0.04537", \
-            "0.1121, 0.1121, 0.1121, 0.1121, 0.1121, 0.1121", \
-            "0.3186, 0.3186, 0.3186, 0.3186, 0.3186, 0.3186", \
-            "0.5405, 0.5405, 0.5405, 0.5405, 0.5405, 0.5405" \
+            "0.0325, 0.0325, 0.0325, 0.0325, 0.0325, 0.0325", \
+            "0.04806, 0.04806, 0.04806, 0.04806, 0.04806, 0.04806", \
+            "0.12, 0.12, 0.12, 0.12, 0.12, 0.12", \
+            "0.3336, 0.3336, 0.3336, 0.3336, 0.3336, 0.3336", \
+            "0.5588, 0.5588, 0.5588, 0.5588, 0.5588, 0.5588" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08715, 0.08715, 0.08715, 0.08715, 0.08715, 0.08715", \
-            "0.1192, 0.1192, 0.1192, 0.1192, 0.1192, 0.1192", \
-            "0.176, 0.176, 0.176, 0.176, 0.176, 0.176", \
-            "0.2838, 0.2838, 0.2838, 0.2838, 0.2838, 0.2838", \
-            "0.3602, 0.3602, 0.3602, 0.3602, 0.3602, 0.3602" \
+            "0.09004, 0.09004, 0.09004, 0.09004, 0.09004, 0.09004", \
+            "0.1237, 0.1237, 0.1237, 0.1237, 0.1237, 0.1237", \
+            "0.1902, 0.1902, 0.1902, 0.1902, 0.1902, 0.1902", \
+            "0.3256, 0.3256, 0.3256, 0.3256, 0.3256, 0.3256", \
+            "0.435, 0.435, 0.435, 0.435, 0.435, 0.435" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03838, 0.03838, 0.03838, 0.03838, 0.03838, 0.03838", \
-            "0.03918, 0.03918, 0.03918, 0.03918, 0.03918, 0.03918", \
-            "0.04664, 0.04664, 0.04664, 0.04664, 0.04664, 0.04664", \
-            "0.07955, 0.07955, 0.07955, 0.07955, 0.07955, 0.07955", \
-            "0.1131, 0.1131, 0.1131, 0.1131, 0.1131, 0.1131" \
+            "0.03697, 0.03697, 0.03697, 0.03697, 0.03697, 0.03697", \
+            "0.03762, 0.03762, 0.03762, 0.03762, 0.03762, 0.03762", \
+            "0.04665, 0.04665, 0.04665, 0.04665, 0.04665, 0.04665", \
+            "0.0807, 0.0807, 0.0807, 0.0807, 0.0807, 0.0807", \
+            "0.1141, 0.1141, 0.1141, 0.1141, 0.1141, 0.1141" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.007948, 0.008507, 0.008707, 0.008651, 0.008625, 0.008616", \
-            "0.006972, 0.007399, 0.007757, 0.00772, 0.007721, 0.007719", \
-            "0.006602, 0.006938, 0.007389, 0.007738, 0.007841, 0.007869", \
-            "0.00896, 0.009108, 0.009447, 0.009783, 0.009989, 0.01008", \
-            "0.01322, 0.01326, 0.01351, 0.01383, 0.01406, 0.01419" \
+            "0.007786, 0.008391, 0.008637, 0.008721, 0.008758, 0.008759", \
+            "0.006976, 0.007399, 0.007751, 0.007757, 0.007761, 0.007765", \
+            "0.006544, 0.006872, 0.00731, 0.007623, 0.007728, 0.007754", \
+            "0.008382, 0.008524, 0.008857, 0.009189, 0.0094, 0.009501", \
+            "0.01183, 0.01186, 0.01209, 0.0124, 0.01265, 0.01278" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01972, 0.02064, 0.02075, 0.0205, 0.02029, 0.02006", \
-            "0.01912, 0.01963, 0.01986, 0.01979, 0.01967, 0.01945", \
-            "0.01879, 0.01922, 0.0197, 0.01997, 0.01992, 0.01969", \
-            "0.02102, 0.02121, 0.02164, 0.02199, 0.0221, 0.022", \
-            "0.02511, 0.02516, 0.02548, 0.02585, 0.02606, 0.02605" \
+            "0.01893, 0.0198, 0.01993, 0.01989, 0.01945, 0.01923", \
+            "0.0184, 0.01891, 0.01912, 0.01904, 0.01897, 0.0187", \
+            "0.01799, 0.01841, 0.0189, 0.01916, 0.01914, 0.01895", \
+            "0.01978, 0.01993, 0.02034, 0.02069, 0.02081, 0.02071", \
+            "0.0232, 0.02317, 0.02345, 0.0238, 0.02401, 0.02401" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02233, 0.02235, 0.02236, 0.02225, 0.02247, 0.02248", \
-            "0.02183, 0.02183, 0.02177, 0.02174, 0.02175, 0.02175", \
-            "0.02207, 0.02207, 0.02211, 0.02216, 0.02216, 0.02216", \
-            "0.02497, 0.02497, 0.02498, 0.02497, 0.02497, 0.02498", \
-            "0.02969, 0.02969, 0.0297, 0.02969, 0.02969, 0.02969" \
+            "0.02106, 0.02135, 0.02129, 0.02135, 0.02143, 0.02144", \
+            "0.02082, 0.02083, 0.02076, 0.02075, 0.02075, 0.02075", \
+            "0.02095, 0.02095, 0.02088, 0.02092, 0.02092, 0.02093", \
+            "0.02329, 0.02329, 0.02332, 0.02326, 0.02326, 0.02326", \
+            "0.02715, 0.02715, 0.02715, 0.02716, 0.02717, 0.02716" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02411, 0.02449, 0.02448, 0.0242, 0.02463, 0.02463", \
-            "0.02389, 0.0239, 0.02384, 0.02371, 0.02371, 0.02371", \
-            "0.02419, 0.02419, 0.02421, 0.02408, 0.02408, 0.02408", \
-            "0.02774, 0.02774, 0.02774, 0.02776, 0.02776, 0.02776", \
-            "0.03412, 0.03412, 0.03412, 0.03413, 0.03413, 0.03413" \
+            "0.02281, 0.02309, 0.02309, 0.02295, 0.0232, 0.0232", \
+            "0.02256, 0.02258, 0.02247, 0.02238, 0.02238, 0.02238", \
+            "0.02275, 0.02276, 0.0228, 0.02265, 0.02265, 0.02265", \
+            "0.02559, 0.02559, 0.02559, 0.0256, 0.0256, 0.0256", \
+            "0.03075, 0.03075, 0.03075, 0.03076, 0.03076, 0.03076" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.008656;
-      rise_capacitance : 0.008625;
-      rise_capacitance_range (0.006508, 0.01074);
-      fall_capacitance : 0.008687;
-      fall_capacitance_range (0.00663, 0.01074);
+      capacitance : 0.007948;
+      rise_capacitance : 0.007925;
+      rise_capacitance_range (0.006011, 0.009839);
+      fall_capacitance : 0.007971;
+      fall_capacitance_range (0.006101, 0.00984);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.003115");
+          values ("-0.003061");
         }
         fall_power (scalar) {
-          values ("0.003453");
+          values ("0.003312");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0128;
-      rise_capacitance : 0.0128;
-      rise_capacitance_range (0.01221, 0.01338);
-      fall_capacitance : 0.0128;
-      fall_capacitance_range (0.01221, 0.01338);
+      capacitance : 0.0115;
+      rise_capacitance : 0.0115;
+      rise_capacitance_range (0.01097, 0.01202);
+      fall_capacitance : 0.0115;
+      fall_capacitance_range (0.01097, 0.01202);
     }
   }
 }

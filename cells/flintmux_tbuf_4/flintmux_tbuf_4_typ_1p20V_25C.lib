@@ -52,21 +52,21 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
   cell (flintmux_tbuf_4) {
     area : 21.7728;
     cell_footprint : "tbuf";
-    cell_leakage_power : 330.2;
+    cell_leakage_power : 310.5;
     leakage_power () {
-      value : 437;
+      value : 390.6;
       when : "!A&!TE_B";
     }
     leakage_power () {
-      value : 256.2;
+      value : 254.6;
       when : "!A&TE_B";
     }
     leakage_power () {
-      value : 412.1;
+      value : 388;
       when : "A&!TE_B";
     }
     leakage_power () {
-      value : 215.4;
+      value : 208.8;
       when : "A&TE_B";
     }
     pin (Y) {
@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07146, 0.09715, 0.1762, 0.3818, 0.8451, 1.617", \
-            "0.09998, 0.1255, 0.2049, 0.4105, 0.8735, 1.645", \
-            "0.1575, 0.1865, 0.2679, 0.475, 0.9382, 1.71", \
-            "0.2614, 0.3055, 0.3942, 0.6013, 1.066, 1.837", \
-            "0.3363, 0.3958, 0.5011, 0.711, 1.175, 1.948" \
+            "0.08524, 0.1129, 0.1933, 0.399, 0.8628, 1.634", \
+            "0.1137, 0.1411, 0.2218, 0.4277, 0.8908, 1.663", \
+            "0.1818, 0.2128, 0.2957, 0.5027, 0.9659, 1.738", \
+            "0.3168, 0.3636, 0.4555, 0.663, 1.127, 1.899", \
+            "0.4289, 0.4909, 0.6002, 0.8105, 1.274, 2.047" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02145, 0.04988, 0.1599, 0.4585, 1.131, 2.252", \
-            "0.02203, 0.05023, 0.16, 0.4589, 1.131, 2.252", \
-            "0.03142, 0.05618, 0.1623, 0.4591, 1.131, 2.252", \
-            "0.05894, 0.08176, 0.1714, 0.4628, 1.134, 2.253", \
-            "0.08398, 0.1113, 0.1913, 0.4688, 1.136, 2.255" \
+            "0.02456, 0.05293, 0.1617, 0.4598, 1.132, 2.253", \
+            "0.02486, 0.05322, 0.1618, 0.46, 1.132, 2.253", \
+            "0.03451, 0.0597, 0.1641, 0.4601, 1.132, 2.253", \
+            "0.06364, 0.08744, 0.1758, 0.4646, 1.135, 2.254", \
+            "0.0894, 0.1178, 0.1973, 0.471, 1.138, 2.256" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09004, 0.1147, 0.1774, 0.3271, 0.6627, 1.221", \
-            "0.1162, 0.1407, 0.2038, 0.354, 0.6892, 1.247", \
-            "0.175, 0.2035, 0.2709, 0.4231, 0.7582, 1.316", \
-            "0.2816, 0.323, 0.4004, 0.5552, 0.8934, 1.453", \
-            "0.3627, 0.4173, 0.5111, 0.6725, 1.01, 1.571" \
+            "0.08721, 0.1115, 0.1739, 0.3235, 0.6591, 1.217", \
+            "0.1132, 0.1374, 0.2002, 0.3502, 0.6854, 1.244", \
+            "0.1689, 0.1971, 0.2641, 0.4163, 0.7514, 1.309", \
+            "0.2585, 0.2999, 0.3772, 0.5317, 0.8695, 1.429", \
+            "0.3127, 0.3673, 0.4614, 0.6221, 0.9596, 1.52" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02252, 0.04352, 0.1156, 0.3139, 0.7667, 1.522", \
-            "0.02292, 0.04392, 0.1159, 0.3143, 0.7667, 1.522", \
-            "0.03237, 0.05155, 0.1212, 0.3153, 0.7667, 1.522", \
-            "0.0584, 0.07674, 0.1357, 0.3231, 0.7734, 1.525", \
-            "0.08256, 0.1043, 0.1594, 0.3343, 0.7766, 1.53" \
+            "0.0222, 0.04314, 0.1153, 0.3138, 0.7666, 1.522", \
+            "0.02263, 0.04351, 0.1155, 0.3142, 0.7667, 1.522", \
+            "0.03248, 0.05142, 0.121, 0.3153, 0.7667, 1.522", \
+            "0.05971, 0.0781, 0.1361, 0.3232, 0.7735, 1.525", \
+            "0.08451, 0.1068, 0.1611, 0.3345, 0.7766, 1.53" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09783, 0.1226, 0.201, 0.4064, 0.871, 1.642", \
-            "0.1249, 0.1497, 0.2292, 0.4365, 0.8987, 1.669", \
-            "0.1642, 0.1892, 0.2682, 0.4758, 0.9381, 1.709", \
-            "0.2367, 0.2624, 0.3414, 0.5476, 1.01, 1.78", \
-            "0.2891, 0.3163, 0.396, 0.602, 1.064, 1.835" \
+            "0.1107, 0.1375, 0.2172, 0.4226, 0.8877, 1.658", \
+            "0.136, 0.163, 0.2441, 0.4506, 0.913, 1.684", \
+            "0.1707, 0.1977, 0.2779, 0.4848, 0.947, 1.718", \
+            "0.2238, 0.2514, 0.3316, 0.5381, 1, 1.771", \
+            "0.25, 0.2789, 0.3598, 0.5661, 1.028, 1.799" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02277, 0.05072, 0.16, 0.4587, 1.131, 2.252", \
-            "0.02277, 0.05086, 0.1603, 0.459, 1.131, 2.252", \
-            "0.02305, 0.05094, 0.1602, 0.459, 1.131, 2.252", \
-            "0.02467, 0.05201, 0.1606, 0.459, 1.131, 2.252", \
-            "0.02749, 0.05416, 0.161, 0.4591, 1.131, 2.252" \
+            "0.02617, 0.05409, 0.1619, 0.4599, 1.133, 2.254", \
+            "0.02617, 0.05416, 0.1622, 0.4601, 1.133, 2.254", \
+            "0.02641, 0.05437, 0.1622, 0.4601, 1.133, 2.254", \
+            "0.02767, 0.05525, 0.1624, 0.4602, 1.133, 2.254", \
+            "0.03037, 0.05726, 0.1632, 0.4602, 1.133, 2.254" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09505, 0.1192, 0.182, 0.3317, 0.6669, 1.225", \
-            "0.1208, 0.145, 0.2079, 0.3584, 0.6934, 1.251", \
-            "0.1737, 0.2016, 0.2677, 0.419, 0.7538, 1.312", \
-            "0.2723, 0.3131, 0.3916, 0.5468, 0.8829, 1.441", \
-            "0.3477, 0.4012, 0.4958, 0.6595, 0.9972, 1.556" \
+            "0.09185, 0.1157, 0.1781, 0.3278, 0.663, 1.221", \
+            "0.1179, 0.1417, 0.2042, 0.3547, 0.6897, 1.248", \
+            "0.1695, 0.1971, 0.2628, 0.4139, 0.7488, 1.307", \
+            "0.253, 0.2942, 0.3728, 0.5278, 0.8637, 1.422", \
+            "0.3032, 0.3576, 0.4531, 0.6163, 0.9535, 1.512" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02446, 0.04522, 0.1162, 0.314, 0.7667, 1.522", \
-            "0.02451, 0.04535, 0.1164, 0.3144, 0.7667, 1.522", \
-            "0.03106, 0.05129, 0.1202, 0.3148, 0.7668, 1.522", \
-            "0.05383, 0.07434, 0.1362, 0.3225, 0.7706, 1.524", \
-            "0.07551, 0.09881, 0.1587, 0.3351, 0.7751, 1.527" \
+            "0.02412, 0.04478, 0.1159, 0.3139, 0.7666, 1.522", \
+            "0.02416, 0.04487, 0.1161, 0.3144, 0.7667, 1.522", \
+            "0.03087, 0.05092, 0.1198, 0.315, 0.7668, 1.522", \
+            "0.05512, 0.07545, 0.1366, 0.3221, 0.7703, 1.524", \
+            "0.07821, 0.1014, 0.1601, 0.3349, 0.7749, 1.527" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03173, 0.03173, 0.03173, 0.03173, 0.03173, 0.03173", \
-            "0.06228, 0.06228, 0.06228, 0.06228, 0.06228, 0.06228", \
-            "0.1085, 0.1085, 0.1085, 0.1085, 0.1085, 0.1085", \
-            "0.1851, 0.1851, 0.1851, 0.1851, 0.1851, 0.1851", \
-            "0.2321, 0.2321, 0.2321, 0.2321, 0.2321, 0.2321" \
+            "0.03768, 0.03768, 0.03768, 0.03768, 0.03768, 0.03768", \
+            "0.07083, 0.07083, 0.07083, 0.07083, 0.07083, 0.07083", \
+            "0.1278, 0.1278, 0.1278, 0.1278, 0.1278, 0.1278", \
+            "0.2361, 0.2361, 0.2361, 0.2361, 0.2361, 0.2361", \
+            "0.3205, 0.3205, 0.3205, 0.3205, 0.3205, 0.3205" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01614, 0.01614, 0.01614, 0.01614, 0.01614, 0.01614", \
-            "0.03889, 0.03889, 0.03889, 0.03889, 0.03889, 0.03889", \
-            "0.09886, 0.09886, 0.09886, 0.09886, 0.09886, 0.09886", \
-            "0.2808, 0.2808, 0.2808, 0.2808, 0.2808, 0.2808", \
-            "0.4832, 0.4832, 0.4832, 0.4832, 0.4832, 0.4832" \
+            "0.02035, 0.02035, 0.02035, 0.02035, 0.02035, 0.02035", \
+            "0.04238, 0.04238, 0.04238, 0.04238, 0.04238, 0.04238", \
+            "0.1053, 0.1053, 0.1053, 0.1053, 0.1053, 0.1053", \
+            "0.2898, 0.2898, 0.2898, 0.2898, 0.2898, 0.2898", \
+            "0.4913, 0.4913, 0.4913, 0.4913, 0.4913, 0.4913" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05959, 0.05959, 0.05959, 0.05959, 0.05959, 0.05959", \
-            "0.08605, 0.08605, 0.08605, 0.08605, 0.08605, 0.08605", \
-            "0.1255, 0.1255, 0.1255, 0.1255, 0.1255, 0.1255", \
-            "0.1981, 0.1981, 0.1981, 0.1981, 0.1981, 0.1981", \
-            "0.2487, 0.2487, 0.2487, 0.2487, 0.2487, 0.2487" \
+            "0.06092, 0.06092, 0.06092, 0.06092, 0.06092, 0.06092", \
+            "0.09016, 0.09016, 0.09016, 0.09016, 0.09016, 0.09016", \
+            "0.137, 0.137, 0.137, 0.137, 0.137, 0.137", \
+            "0.2334, 0.2334, 0.2334, 0.2334, 0.2334, 0.2334", \
+            "0.3143, 0.3143, 0.3143, 0.3143, 0.3143, 0.3143" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02572, 0.02572, 0.02572, 0.02572, 0.02572, 0.02572", \
-            "0.02726, 0.02726, 0.02726, 0.02726, 0.02726, 0.02726", \
-            "0.03471, 0.03471, 0.03471, 0.03471, 0.03471, 0.03471", \
-            "0.06175, 0.06175, 0.06175, 0.06175, 0.06175, 0.06175", \
-            "0.08799, 0.08799, 0.08799, 0.08799, 0.08799, 0.08799" \
+            "0.02466, 0.02466, 0.02466, 0.02466, 0.02466, 0.02466", \
+            "0.0266, 0.0266, 0.0266, 0.0266, 0.0266, 0.0266", \
+            "0.03509, 0.03509, 0.03509, 0.03509, 0.03509, 0.03509", \
+            "0.06254, 0.06254, 0.06254, 0.06254, 0.06254, 0.06254", \
+            "0.08888, 0.08888, 0.08888, 0.08888, 0.08888, 0.08888" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.009529, 0.01026, 0.01057, 0.01051, 0.01062, 0.01061", \
-            "0.008227, 0.008776, 0.009388, 0.009366, 0.009423, 0.009425", \
-            "0.008679, 0.009033, 0.009598, 0.00992, 0.0101, 0.01017", \
-            "0.01544, 0.01554, 0.01592, 0.01637, 0.01667, 0.01682", \
-            "0.02608, 0.0261, 0.0264, 0.0268, 0.02714, 0.02734" \
+            "0.009421, 0.01015, 0.01056, 0.01059, 0.01072, 0.01071", \
+            "0.008219, 0.008743, 0.009285, 0.009333, 0.00939, 0.009402", \
+            "0.008464, 0.008809, 0.009359, 0.00983, 0.01003, 0.0101", \
+            "0.01394, 0.01403, 0.01439, 0.01482, 0.01512, 0.01528", \
+            "0.02269, 0.02268, 0.02295, 0.02335, 0.02368, 0.02387" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02495, 0.02575, 0.02604, 0.02594, 0.02514, 0.02489", \
-            "0.02385, 0.02451, 0.02502, 0.02485, 0.02473, 0.02428", \
-            "0.02445, 0.02492, 0.02557, 0.02592, 0.02589, 0.02566", \
-            "0.03125, 0.03143, 0.03195, 0.03244, 0.03265, 0.0325", \
-            "0.04185, 0.04191, 0.04234, 0.04284, 0.04317, 0.04322" \
+            "0.02402, 0.02483, 0.02506, 0.02503, 0.0242, 0.02423", \
+            "0.02295, 0.02361, 0.02413, 0.02397, 0.02379, 0.0234", \
+            "0.0233, 0.02376, 0.02441, 0.02473, 0.0247, 0.02435", \
+            "0.02897, 0.02908, 0.02956, 0.03004, 0.03025, 0.03011", \
+            "0.03787, 0.03782, 0.03817, 0.03864, 0.03898, 0.03902" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02827, 0.02828, 0.02819, 0.02817, 0.02835, 0.02835", \
-            "0.02791, 0.02791, 0.02801, 0.02786, 0.02786, 0.02786", \
-            "0.02926, 0.02925, 0.02936, 0.02904, 0.02904, 0.02903", \
-            "0.03746, 0.03747, 0.03743, 0.03735, 0.03734, 0.03734", \
-            "0.04962, 0.04962, 0.04962, 0.04954, 0.04954, 0.04954" \
+            "0.02699, 0.02698, 0.02689, 0.0269, 0.02678, 0.02679", \
+            "0.02657, 0.0266, 0.02674, 0.02653, 0.02652, 0.02653", \
+            "0.02763, 0.02764, 0.02764, 0.02774, 0.02774, 0.02774", \
+            "0.03443, 0.03443, 0.03445, 0.03445, 0.03445, 0.03445", \
+            "0.04455, 0.04455, 0.04455, 0.04466, 0.04466, 0.04467" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03094, 0.03096, 0.03095, 0.03085, 0.03092, 0.03091", \
-            "0.03056, 0.03058, 0.0307, 0.03014, 0.03024, 0.03023", \
-            "0.03211, 0.03211, 0.03213, 0.03245, 0.03245, 0.03245", \
-            "0.04298, 0.04298, 0.04298, 0.043, 0.043, 0.043", \
-            "0.05987, 0.05988, 0.05991, 0.05993, 0.05994, 0.05994" \
+            "0.02924, 0.02925, 0.02923, 0.02921, 0.02919, 0.02919", \
+            "0.02885, 0.02886, 0.02894, 0.02844, 0.02858, 0.02858", \
+            "0.03008, 0.03008, 0.03009, 0.03046, 0.03046, 0.03046", \
+            "0.03897, 0.03897, 0.03898, 0.03902, 0.03902, 0.03902", \
+            "0.05302, 0.05303, 0.05305, 0.05307, 0.05307, 0.05308" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.008975;
-      rise_capacitance : 0.008943;
-      rise_capacitance_range (0.006717, 0.01117);
-      fall_capacitance : 0.009006;
-      fall_capacitance_range (0.006844, 0.01117);
+      capacitance : 0.008229;
+      rise_capacitance : 0.008205;
+      rise_capacitance_range (0.006196, 0.01021);
+      fall_capacitance : 0.008253;
+      fall_capacitance_range (0.00629, 0.01022);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.003985");
+          values ("-0.003915");
         }
         fall_power (scalar) {
-          values ("0.004417");
+          values ("0.004237");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01343;
-      rise_capacitance : 0.01342;
-      rise_capacitance_range (0.01282, 0.01403);
-      fall_capacitance : 0.01343;
-      fall_capacitance_range (0.01282, 0.01403);
+      capacitance : 0.01205;
+      rise_capacitance : 0.01205;
+      rise_capacitance_range (0.01151, 0.01259);
+      fall_capacitance : 0.01205;
+      fall_capacitance_range (0.01151, 0.01259);
     }
   }
 }

@@ -90,8 +90,9 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_2",)),
     # tbuf_4: NAND/NOR pre-drivers of one finger, 2 output fingers, 12 sites (issue 13 rework:
-    # bench/tristate_sizing.py; was the sectioned stack of tristate.py, 13 sites)
-    CellSpec("flintmux_tbuf_4", tbufnn, dict(fingers=2, wn=0.86, wp=1.20, pre_fingers=1),
+    # bench/tristate_sizing.py; was the sectioned stack of tristate.py, 13 sites). Pre-driver
+    # NMOS 0.64 um: rise/fall balanced, since the tx4 block clocks through it (its duty cycle)
+    CellSpec("flintmux_tbuf_4", tbufnn, dict(fingers=2, wn=0.86, wp=1.20, pre_fingers=1, wn_pre=0.64),
              ("A", "TE_B"), ("Y",), function={"Y": "A"}, three_state={"Y": "TE_B"},
              kit_peer=("sg13g2_ebufn_4",)),
     CellSpec("flintmux_tbuf_16", tbufnn, dict(fingers=8, wn=0.86, wp=1.20),

@@ -117,16 +117,31 @@ def _gap(seq, j: int) -> float:
     return TIGHT
 
 
-def tbufnn(*, name: str, fingers: int, wn: float, wp: float, pre_fingers: int = 2) -> RowCell:
+def tbufnn(*, name: str, fingers: int, wn: float, wp: float, pre_fingers: int = 2,
+           wn_pre: float | None = None) -> RowCell:
     """Tri-state buffer, Y = A while TE_B = 0, high impedance while TE_B = 1.
 
     fingers: output NMOS/PMOS fingers (even; >= 4 with pre_fingers=2, >= 2 with 1);
     wn/wp: every NMOS/PMOS width; pre_fingers: fingers per NAND/NOR device (2, or 1 for
-    the small drives). The enable inverter has two fingers.
+    the small drives). The enable inverter has two fingers. wn_pre (pre_fingers=1 only):
+    the NMOS width of the pre-driver diffusion (NAND, inverter, NOR), narrower than wn to
+    slow the NAND's pull-down of PG (the Y rise) to the NOR's series PMOS pull-up of NG
+    (the Y fall): the rise/fall balance a clock buffer needs.
     """
     if pre_fingers not in (1, 2):
         raise ValueError(f"pre_fingers={pre_fingers}: choose 1 or 2")
     y = sect_plan(wn, wp)
+    if wn_pre is not None:
+        if pre_fingers != 1:
+            raise ValueError("wn_pre: only the one-finger pre-drivers (pre_fingers=1) have their own diffusion")
+        # the pre-driver NMOS columns keep the wide plan's rail-side contacts ('bot': the Metal2
+        # tracks sit just above them) or fill the narrow strip ('full'); none uses the middle side
+        n1p = snap(y["n0"] + wn_pre)
+        top = snap(n1p - R["Cnt.c"])
+        if not (y["nparts"]["bot"][1] <= top + 1e-9 and wn_pre <= wn + 1e-9):
+            raise ValueError(f"wn_pre={wn_pre} um: need the rail-side contact part "
+                             f"(to {y['nparts']['bot'][1]} um) inside the strip and wn_pre <= wn={wn}")
+        y["pre"] = dict(n1=n1p, nparts=dict(bot=y["nparts"]["bot"], full=(y["nparts"]["full"][0], top)))
     full = columns(fingers) if pre_fingers == 2 else columns1(fingers)
     brk = snap(2 * END_EXT + R["Act.b"])           # Activ break: both end extensions + Act.b
     seq, xs, x, starts = [], [], 0.0, [0]
@@ -148,6 +163,8 @@ def tbufnn(*, name: str, fingers: int, wn: float, wp: float, pre_fingers: int = 
     x0 = snap((c.width - span) / 2 - left)
     cols = [(k, role, snap(x0 + xx)) for (k, role), xx in zip(seq, xs)]
     islands = [(cols[a][2], cols[b - 1][2]) for a, b in zip(starts, starts[1:] + [len(cols)])]
+    if "pre" in y:
+        y["pre"]["x"] = islands[0]                 # the pre-driver diffusion (columns1: the first)
     c.frame()
     pads = place(c, cols, y, islands, pre_fingers)
     route(c, cols, y, pads, pre_fingers)
@@ -161,7 +178,8 @@ def _at(cols, j):
 def place(c: RowCell, cols, y, islands, pre_fingers: int = 2) -> dict[str, list[tuple[float, float]]]:
     """Diffusion, gates, poly bars and gate contacts; returns the pads by net."""
     for xa, xb in islands:
-        c.rect("Activ", xa - END_EXT, y["n0"], xb + END_EXT, y["n1"])
+        n1 = y["pre"]["n1"] if "pre" in y and (xa, xb) == y["pre"]["x"] else y["n1"]
+        c.rect("Activ", xa - END_EXT, y["n0"], xb + END_EXT, n1)
         c.rect("Activ", xa - END_EXT, y["p0"], xb + END_EXT, y["p1"])
     c.pmos_implant(y["p0"])
     h, ext = L_G / 2, R["Gat.c"]
@@ -235,8 +253,9 @@ def route(c: RowCell, cols, y, pads, pre_fingers: int = 2) -> None:
             continue
         npart, ppart = _ROLES[role]
         ext[x] = {}
+        narrow = "pre" in y and y["pre"]["x"][0] <= x <= y["pre"]["x"][1]
         if npart:
-            ext[x]["n"] = c.cont_column(x, *y["nparts"][npart])
+            ext[x]["n"] = c.cont_column(x, *(y["pre"] if narrow else y)["nparts"][npart])
         if ppart:
             ext[x]["p"] = c.cont_column(x, *y["pparts"][ppart])
     xs_of = {}

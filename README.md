@@ -203,8 +203,8 @@ Liberty per corner in `lib/`. The cells of this table are row cells (CoreSite), 
 
 | cell | function | generator |
 |---|---|---|
-| flintmux_tinv_1, _4, _16 | Y = !A if TE_B=0 else Z | generators/tinv.py, tristate.py |
-| flintmux_tbuf_1, _4, _16 | Y = A if TE_B=0 else Z | generators/tristate.py |
+| flintmux_tinv_1, _4, _16 | Y = !A if TE_B=0 else Z (x16: A gated onto an unstacked output pair by enable-opened transmission gates) | generators/tinv.py (x1, 5 sites), tristate.py (x4), tinvtg.py (x16) |
+| flintmux_tbuf_1, _4, _16 | Y = A if TE_B=0 else Z (x4/x16: NAND/NOR pre-drivers, unstacked output pair) | generators/tristate.py (x1), tbufnn.py (x4 one-finger pre-drivers, x16 two-finger) |
 | flintmux_mux2ti_1, _2, _4 | X = S ? A1 : A0, clocked-inverter style (data gate at the rail, split select gates; one diffusion strip) | generators/mux2ti.py (compact, hand-placed) |
 | flintmux_mux2tg_1, _2, _4 | X = S ? A1 : A0, transmission-gate style (TG first, two-inverter output; x2/x4 add output fingers, the x4 a two-finger first inverter) | generators/mux2tg.py (compact, hand-placed) |
 | flintmux_sermux_1, _2 | half-rate 2:1 serialiser: CK=1 Y=D0 (taken at CK rise), CK=0 Y=D1 (at CK fall) | generators/mux.py (blocks) |

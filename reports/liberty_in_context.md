@@ -22,17 +22,17 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | flintmux_tinv_4 | inv_4 | cell_rise | 17.1 | 80 | 175.2 | 174.5 | 174.4 | -0.5 | -0.4 | -0.1 |
 | typ | flintmux_tinv_4 | inv_4 | cell_fall | 21.2 | 80 | 119.0 | 116.8 | 116.7 | -2.0 | -1.9 | -0.0 |
 | typ | flintmux_tinv_16 | inv_1 | cell_rise | 118.5 | 320 | 260.0 | 223.5 | 223.4 | -14.1 | -14.1 | -0.0 |
-| typ | flintmux_tinv_16 | inv_1 | cell_fall | 153.1 | 320 | 252.0 | 204.9 | 204.7 | -18.7 | -18.7 | -0.1 |
+| typ | flintmux_tinv_16 | inv_1 | cell_fall | 153.0 | 320 | 251.9 | 204.9 | 204.7 | -18.7 | -18.7 | -0.1 |
 | typ | flintmux_tinv_16 | inv_4 | cell_rise | 20.4 | 320 | 198.5 | 183.0 | 183.1 | -7.8 | -7.8 | +0.1 |
 | typ | flintmux_tinv_16 | inv_4 | cell_fall | 31.3 | 320 | 172.7 | 149.2 | 149.4 | -13.5 | -13.6 | +0.1 |
 | typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.9 | 20 | 131.5 | 129.3 | 129.2 | -1.7 | -1.7 | -0.0 |
 | typ | flintmux_tbuf_1 | inv_1 | cell_rise | 25.9 | 20 | 173.1 | 169.1 | 168.8 | -2.5 | -2.3 | -0.2 |
 | typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.7 | 20 | 127.4 | 126.8 | 126.8 | -0.5 | -0.5 | -0.0 |
 | typ | flintmux_tbuf_1 | inv_4 | cell_rise | 17.0 | 20 | 167.0 | 165.4 | 165.5 | -0.9 | -0.9 | +0.0 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 29.9 | 80 | 187.8 | 180.5 | 181.2 | -3.5 | -3.9 | +0.4 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 44.9 | 80 | 197.9 | 185.4 | 185.9 | -6.1 | -6.3 | +0.2 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 16.3 | 80 | 178.0 | 176.9 | 176.6 | -0.8 | -0.6 | -0.2 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 20.6 | 80 | 180.0 | 176.9 | 176.9 | -1.7 | -1.7 | -0.0 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 28.1 | 80 | 183.1 | 176.5 | 177.1 | -3.3 | -3.6 | +0.3 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 39.5 | 80 | 213.0 | 200.2 | 200.9 | -5.7 | -6.0 | +0.4 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 15.9 | 80 | 174.3 | 173.3 | 173.0 | -0.7 | -0.6 | -0.2 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 19.9 | 80 | 196.6 | 193.8 | 193.8 | -1.4 | -1.4 | +0.0 |
 | typ | flintmux_tbuf_16 | inv_1 | cell_fall | 51.7 | 320 | 222.5 | 209.3 | 210.3 | -5.5 | -5.9 | +0.5 |
 | typ | flintmux_tbuf_16 | inv_1 | cell_rise | 85.3 | 320 | 241.0 | 222.1 | 222.3 | -7.7 | -7.8 | +0.1 |
 | typ | flintmux_tbuf_16 | inv_4 | cell_fall | 19.7 | 320 | 201.6 | 199.4 | 199.5 | -1.1 | -1.1 | +0.0 |
@@ -64,7 +64,7 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | sg13g2_inv_16 | inv_1 | cell_rise | 122.1 | 320 | 131.6 | 115.2 | 126.2 | -4.1 | -12.4 | +9.5 |
 | typ | sg13g2_inv_16 | inv_1 | cell_fall | 191.9 | 320 | 147.3 | 134.8 | 144.0 | -2.2 | -8.5 | +6.8 |
 | typ | sg13g2_inv_16 | inv_4 | cell_rise | 32.0 | 320 | 82.5 | 76.3 | 84.8 | +2.8 | -7.4 | +11.1 |
-| typ | sg13g2_inv_16 | inv_4 | cell_fall | 43.4 | 320 | 81.4 | 70.0 | 80.6 | -1.0 | -14.0 | +15.2 |
+| typ | sg13g2_inv_16 | inv_4 | cell_fall | 43.4 | 320 | 81.4 | 70.0 | 80.6 | -1.0 | -14.1 | +15.2 |
 | typ | sg13g2_mux2_1 | inv_1 | cell_fall | 18.1 | 20 | 163.8 | 162.7 | 160.1 | -2.3 | -0.6 | -1.6 |
 | typ | sg13g2_mux2_1 | inv_1 | cell_rise | 22.6 | 20 | 140.1 | 136.8 | 138.5 | -1.1 | -2.4 | +1.3 |
 | typ | sg13g2_mux2_1 | inv_4 | cell_fall | 13.0 | 20 | 161.8 | 161.5 | 158.0 | -2.3 | -0.2 | -2.2 |
@@ -85,4 +85,4 @@ waveform replayed as an ideal source 202.5 ps): the rest is the cell's own feedb
 pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to
 the index slews). The kit's own x8/x16 cells show the same pattern on this bench.
 
-Bench wall time: 126 s.
+Bench wall time: 269 s.

@@ -15,8 +15,8 @@ Tri-state buffer, low-active enable TE_B, drive 4.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 8.97 / 8.66 |
-| TE_B | input | 13.43 / 12.80 |
+| A | input | 8.23 / 7.95 |
+| TE_B | input | 12.05 / 11.50 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -29,7 +29,7 @@ Tri-state buffer, low-active enable TE_B, drive 4.
 ## Physical
 
 - Size 5.76 x 3.78 um = 21.77 um2 (12 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (8 gate fingers, total W 6.88 um), 6 sg13_lv_pmos (8 gate fingers, total W 9.60 um).
+- Devices (hand-written CDL, the LVS reference): 6 sg13_lv_nmos (8 gate fingers, total W 5.56 um), 6 sg13_lv_pmos (8 gate fingers, total W 9.60 um).
 - Drawn by `flintmux.layout.generators.tbufnn.tbufnn` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
@@ -41,13 +41,13 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 92.5 / 109.8 | 32.3 / 30.6 | 139.2 / 165.8 |
-| TE_B -> Y | three_state_enable | 118.0 / 114.5 | 33.3 / 32.3 | 180.5 / 173.1 |
-| TE_B -> Y | three_state_disable | 44.0 / 70.2 | 25.3 / 26.3 | 60.1 / 100.1 |
+| A -> Y | combinational | 107.0 / 106.8 | 35.3 / 30.2 | 164.1 / 160.9 |
+| TE_B -> Y | three_state_enable | 131.0 / 111.3 | 36.7 / 31.9 | 203.7 / 167.7 |
+| TE_B -> Y | three_state_disable | 51.0 / 72.7 | 29.2 / 25.4 | 69.6 / 103.6 |
 
 ## Power
 
-- Leakage (mean over input states): 330.2 pW typ, 1935.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 310.5 pW typ, 1830.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Against the kit (typ, same slew and load)
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 21.77 | A -> Y | 92.5 / 109.8 | 8.97 |
+| flintmux_tbuf_4 | 21.77 | A -> Y | 107.0 / 106.8 | 8.23 |
 | sg13g2_ebufn_4 | 27.22 | A -> Z | 91.8 / 95.2 | 2.96 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 21.77 | 157.8 | 3435 | 0.92 |
+| flintmux_tbuf_4 | 21.77 | 164.1 | 3574 | 0.96 |
 | sg13g2_ebufn_2 | 18.14 | 206.1 | 3739 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 176.5 | 4805 | 1.29 |
 | sg13g2_ebufn_8 | 45.36 | 147.4 | 6684 | 1.79 |
