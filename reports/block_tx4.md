@@ -6,6 +6,15 @@ These figures come from one run on 2 cores (`taskset -c 6,7`), ORFS on ihp-sg13g
 16 Dec 2026 (after the sermux CK-cap, NAND/NOR tbuf_16 and Liberty-convention redesigns), with the cells and Liberty in the work tree at that time.
 
 
+**Update, 16 Dec 2026 18:10 (branch tristate, issue 13: tinv_1, tinv_16, tbuf_1, tbuf_4 redrawn).**
+`tests/test_block.py` on 1 core (`taskset -c 2`): 17 passed; STA min period 0.597 ns typ (3.35 Gb/s) /
+0.932 ns slow (2.15 Gb/s), hold +0.113 / +0.147 ns; gate-level sim 0 bit errors at 1.5 ns and at 0.627 ns.
+The clock buffer (`tbuf_4`) must keep rise and fall balanced: the first NAND/NOR tbuf_4 (A -> Y
+92.5 / 109.8 ps) added its skew to the tbuf_16s' on the final branch (ck_final high 375 ps, low
+293 ps at clk 0.668 ns), the STA limit fell to 0.636 ns, and the sim at 5 % above it read every D1
+bit wrong (67 errors: the shortened D1 bit ended before the bench's sample point). With its
+pre-driver NMOS at 0.64 um (107.0 / 106.8 ps) the figures above are back.
+
 **Update, 16 Dec 2026 14:50 (buffered-CK serialiser, commit after 21ad2cc).** `python -m flintmux.block`:
 DRC 0, LVS match, STA min period 0.597 ns typ (3.35 Gb/s) / 0.935 ns slow (2.14 Gb/s), hold +0.099 / +0.147 ns;
 gate-level sim 0 bit errors at 1.5 ns and at 0.627 ns, 76 errors at 0.418 ns. Two changes made it so:
