@@ -109,7 +109,7 @@ def _nrz_pwl(bits: list[int], ui: float, vdd: float, skew: float) -> str:
 
 
 def deck(subject: str, corner: str, rate: float, code: int, nets: dict[str, Path], workdir: Path,
-         periods: int = 2) -> tuple[Path, dict]:
+         periods: int = 2, bare: bool = False) -> tuple[Path, dict]:
     c = ALL_CORNERS[SHORT[corner]]
     vdd = float(c["vdd"])
     ui = 1e-9 / rate
@@ -147,8 +147,9 @@ def deck(subject: str, corner: str, rate: float, code: int, nets: dict[str, Path
                   f"X1 {' '.join(dn[p] for p in ports)} {DRV}",
                   # the analog pad it sits beside: clamps and diodes on PAD (IOVDD = VDD here:
                   # the ring of a 1.2 V pad; its hv clamps are off either way)
-                  f"Vio iovdd 0 {vdd}", "Xpad 0 vdrv 0 iovdd pad padres sg13g2_IOPadAnalog",
-                  f"Vmid mid 0 {vdd / 2}", f"Rt pad mid {R_LOAD:g}"]
+                  f"Vio iovdd 0 {vdd}", f"Vmid mid 0 {vdd / 2}", f"Rt pad mid {R_LOAD:g}"]
+        if not bare:
+            lines.append("Xpad 0 vdrv 0 iovdd pad padres sg13g2_IOPadAnalog")
         swing, supplies = vdd, ["i(vdrv)"]
     else:
         cell = {"kit16": "sg13g2_IOPadOut16mA", "kit30": "sg13g2_IOPadOut30mA"}[subject]
@@ -169,13 +170,13 @@ def deck(subject: str, corner: str, rate: float, code: int, nets: dict[str, Path
     return p, dict(vdd=swing, ui=ui, bits=bits, k0=k0, k1=k1, tstop=tstop, supply_v=supply_v, vdd_core=vdd)
 
 
-def run(subject: str, corner: str, rate: float, code: int, nets, periods: int = 2) -> E.EyeResult:
+def run(subject: str, corner: str, rate: float, code: int, nets, periods: int = 2, bare: bool = False) -> E.EyeResult:
     from flintmux.tools import run as run_tool
-    tag = f"{subject}{'_c' + str(code) if subject.startswith('drv') else ''}_{corner}_{rate:g}G"
+    tag = f"{subject}{'_c' + str(code) if subject.startswith('drv') else ''}{'_bare' if bare else ''}_{corner}_{rate:g}G"
     wd = WORK / "runs" / tag
     if wd.exists():
         shutil.rmtree(wd)
-    path, meta = deck(subject, corner, rate, code, nets, wd, periods)
+    path, meta = deck(subject, corner, rate, code, nets, wd, periods, bare)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(E._pdk_root()))
     t0 = time.monotonic()
     r = run_tool(["ngspice", "-b", path.name], cell=tag, step="bench", log=wd / "ngspice.log", cwd=wd, env=env)
@@ -192,7 +193,7 @@ def run(subject: str, corner: str, rate: float, code: int, nets, periods: int = 
     # the clock at the serialiser is a core-supply signal: analyse() reads CK against meta["vdd"]
     # (the pad swing), so CK and the data are rescaled to it for the kit pads
     scale = meta["vdd"] / meta["vdd_core"]
-    res, _ = E.analyse(t, y, ck * scale, d0 * scale, d1 * scale, meta, f"{subject}" + (f" code {code}" if subject.startswith("drv") else ""),
+    res, _ = E.analyse(t, y, ck * scale, d0 * scale, d1 * scale, meta, f"{subject}" + (f" code {code}" if subject.startswith("drv") else "") + (" no IOPadAnalog" if bare else ""),
                        corner, rate)
     res.sim_s = time.monotonic() - t0
     res.load_ff = BOND_PAD_F * 1e15
@@ -233,7 +234,7 @@ def report(results: list[E.EyeResult], code: dict[str, int]) -> str:
         rows.append(f"| {r.name} | {r.corner} | {r.rate_gbps:g} | {r.ui_ps:.0f} | {r.eye_height_v * 1e3:.0f} | "
                     f"{r.eye_width_ui:.2f} | {jit} | {r.energy_fj_per_bit:.0f} | "
                     f"{r.bit_errors}{' (' + (r.note or 'eye shut') + ')' if shut else ''} |")
-    rows += ["", f"| subject | corner | max rate (eye width >= {E.OPEN_UI} UI, all lower rates open) |",
+    rows += ["", f"| subject | corner | max rate (eye width > {E.OPEN_UI} UI, all lower rates open) |",
              "|---|---|---|"]
     for name in dict.fromkeys(r.name for r in results):
         for c in dict.fromkeys(r.corner for r in results if r.name == name):
@@ -252,6 +253,8 @@ def main(argv=None) -> int:
     ap.add_argument("--code", type=int, default=None,
                     help="legs on (default: the committed impedance table's 50 ohm code per corner)")
     ap.add_argument("--periods", type=int, default=2)
+    ap.add_argument("--bare", action="store_true",
+                    help="diagnostic: leave the kit's IOPadAnalog off our PAD (bond pad and 50 ohm stay)")
     ap.add_argument("--kit-periods", type=int, default=1, help="PRBS7 periods for the kit pads (slow to simulate)")
     ap.add_argument("-j", "--jobs", type=int, default=1)
     ap.add_argument("--markdown", type=Path)
@@ -261,7 +264,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.collect:
         res = load_results()
-        codes = {r.corner: int(r.name.split()[-1]) for r in res if r.name.startswith("drv ")}
+        codes = {r.corner: int(r.name.split()[2]) for r in res if r.name.startswith("drv code")}
         write_tables(a.collect, report(res, codes), codes)
         print(f"wrote {a.collect} ({len(res)} runs)")
         return 0
@@ -279,7 +282,7 @@ def main(argv=None) -> int:
                     todo.append((s, c, r))
         with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
             res = list(ex.map(lambda x: run(x[0], x[1], x[2], code[x[1]], nets,
-                                            a.periods if x[0].startswith("drv") else a.kit_periods), todo))
+                                            a.periods if x[0].startswith("drv") else a.kit_periods, a.bare), todo))
     except FlowError as e:
         print(f"driver_eye: error: {e}", file=sys.stderr)
         return 2

@@ -321,8 +321,33 @@ def _drv_z_op() -> tuple[bool, str, tuple[str, ...]]:
     return ok, "best code off by " + ", ".join(parts), tuple(keys)
 
 
+# issue 18: the PRBS7 eye at the pad (serialiser -> driver slice -> pad; reports/driver.md)
+DRV_EYE_CMD = ("python -m bench.driver_eye (then --collect reports/driver.md; "
+               "serialiser flintmux_sermux_2 -> flintmux_drvslice_1 -> pad)")
+DRV_EYE_GOAL = {"typ": 8.0, "slow": 5.0}
+
+
+def _drv_eye_rate(corner: str, path: Path = ROOT / "reports" / "driver.md") -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        text = path.read_text() if path.is_file() else ""
+        m = re.search(rf"^\|\s*drv code \d+\s*\|\s*{corner}\s*\|\s*(?:([\d.]+) Gb/s|below ([\d.]+) Gb/s)\s*\|\s*$",
+                      text, re.M)
+        if not m:
+            raise FlowError(f"{path}: no max-rate row for the driver chain at {corner} (| drv code N | {corner} | ... |)")
+        if m.group(1) is None:
+            return False, f"below {m.group(2)} Gb/s", (m.group(2),)
+        v = float(m.group(1))
+        return v >= DRV_EYE_GOAL[corner], f"{v:g} Gb/s", (f"{v:g}",)
+    return measure
+
+
 def _goals() -> list[Goal]:
     g = []
+    for corner in ("typ", "slow"):
+        g.append(Goal(f"flintmux_drvslice_1 max rate at the pad at {corner}",
+                      rf"^flintmux_drvslice_1 max rate at the pad at {corner}",
+                      f">= {DRV_EYE_GOAL[corner]:g} Gb/s (eye width > 0.7 UI at PAD)", DRV_EYE_CMD, "issue 18",
+                      _drv_eye_rate(corner)))
     g.append(Goal("flintmux_drvslice_1 output impedance at its own operating point",
                   r"^flintmux_drvslice_1 output impedance at its own operating point",
                   "one code per corner within 10 % of 50 ohm, both directions (slope at the level into "
