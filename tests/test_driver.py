@@ -64,10 +64,24 @@ def test_gate_contact_fault_caught_by_impedance(damaged):
     # the step at the damaged leg is missing pulling down (its MNE gate floats, off)
     want = f"pulling down: {FAULT_LEG + 1} legs"
     assert any(want in b for b in bad), f"no missing step at leg {FAULT_LEG}: {bad or tables}"
-    record_damage(CELL, "gate-contact removed", "impedance")
+    record_damage(CELL, "EN-contact removed", "impedance")
 
 
 def test_gate_contact_fault_caught_by_lvs(damaged):
     res = slice_lvs(SLICES[CELL], damaged, OUT / "damage" / "lvs")
     assert not res.ok, res.message
-    record_damage(CELL, "gate-contact(LVS) removed", "LVS")
+    record_damage(CELL, "EN-cont-LVS removed", "LVS")
+
+
+def test_cdl_width_damage_caught_by_lvs(tmp_path):
+    """The hand CDL with one leg's MND 0.2 um narrower: the kit LVS names the device and W."""
+    cdl = tmp_path / f"{CELL}.cdl"
+    text = SLICES[CELL].cdl.read_text()
+    old = f"MND{FAULT_LEG} PAD DN x{FAULT_LEG} VSS sg13_lv_nmos w=14.20u"
+    assert old in text
+    cdl.write_text(text.replace(old, old.replace("w=14.20u", "w=14.00u"), 1))
+    from flintmux.verify.kit import run_lvs
+    gds = build_cell(SLICES[CELL], OUT / "gds")
+    res = run_lvs(CELL, gds, cdl.resolve(), OUT / "damage" / "lvs_cdl")
+    assert not res.ok and "W" in res.message, res.message
+    record_damage(CELL, "cdl-W", "LVS")

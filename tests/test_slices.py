@@ -32,20 +32,24 @@ def sgds():
 
 
 DAMAGED = "flintmux_tieslice_1_m1cut"     # a Metal1 gap of the tie slice closed below M1.b
+DAMAGED_DRV = "flintmux_drvslice_1_m1cut"  # and one of the driver slice (issue 18)
 
 
 @pytest.fixture(scope="module")
 def sdrc(sgds):
-    """One kit DRC run: every slice's column, and a damaged tie slice's column (same run)."""
+    """One kit DRC run: every slice's column, and damaged tie and driver slices' columns (same run)."""
     from flintmux.verify.damage import spacing_cut
-    bad = OUT / "gds" / f"{DAMAGED}.gds"
-    spacing_cut(sgds["flintmux_tieslice_1"], "flintmux_tieslice_1", bad)
-    return run_drc({**sgds, DAMAGED: bad}, OUT / "drc", arrange=column_layout)
+    bad = {}
+    for dmg, name in ((DAMAGED, "flintmux_tieslice_1"), (DAMAGED_DRV, "flintmux_drvslice_1")):
+        bad[dmg] = OUT / "gds" / f"{dmg}.gds"
+        spacing_cut(sgds[name], name, bad[dmg])
+    return run_drc({**sgds, **bad}, OUT / "drc", arrange=column_layout)
 
 
-def test_slice_drc_catches_a_spacing_cut(sdrc):
-    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(DAMAGED + ":")}
-    assert any(k.endswith(":M1.b") for k in mine), f"the M1.b cut in {DAMAGED} was not reported: {sdrc.by_block}"
+@pytest.mark.parametrize("damaged", [DAMAGED, DAMAGED_DRV])
+def test_slice_drc_catches_a_spacing_cut(sdrc, damaged):
+    mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(damaged + ":")}
+    assert any(k.endswith(":M1.b") for k in mine), f"the M1.b cut in {damaged} was not reported: {sdrc.by_block}"
 
 
 @pytest.mark.parametrize("name", NAMES)

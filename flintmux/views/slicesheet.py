@@ -138,7 +138,10 @@ def render(spec) -> str:
 def impedance_section(path: Path = IMPEDANCE) -> list[str]:
     """The driver's impedance tables and codes (reports/driver_impedance.toml)."""
     if not path.is_file():
-        raise FlowError(f"{path} missing; run python -m flintmux.verify.driverbench --commit")
+        # as measured() does for reports/slices.toml: a copy of the repository without reports/
+        # still builds; the committed datasheet (compared in tests/test_slices.py) has the table
+        return ["", "## Output impedance", "",
+                f"Not measured here ({path.name} missing): python -m flintmux.verify.driverbench --commit."]
     d = tomllib.loads(path.read_text())
     corners = [k for k, v in d.items() if isinstance(v, dict)]
     n = len(d[corners[0]]["up"])
