@@ -57,16 +57,20 @@ def _lib(corner: str) -> str:
     return f".lib '{kit_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'}' {CORNERS[corner]['lib']}"
 
 
-def leg_lines(k: int, hn: float, hp: float, nf: int = FINGERS) -> list[str]:
+def leg_lines(k: int, hn: float, hp: float, nf: int = FINGERS, en_scale: float = 1.0,
+              d_scale: float = 1.0) -> list[str]:
     """One leg as drawn: every device ``nf`` fingers of the given finger width (a single wide
-    PSP instance carries less current than the same width in fingers, so fingers it is)."""
-    return [f"XMND{k} pad dn n{k} 0 sg13_lv_nmos w={hn}u l=0.13u m={nf}",
-            f"XMNE{k} n{k} en 0 0 sg13_lv_nmos w={hn}u l=0.13u m={nf}",
-            f"XMPD{k} pad dn p{k} vdd sg13_lv_pmos w={hp}u l=0.13u m={nf}",
-            f"XMPE{k} p{k} enb vdd vdd sg13_lv_pmos w={hp}u l=0.13u m={nf}"]
+    PSP instance carries less current than the same width in fingers, so fingers it is); the
+    data devices' fingers x d_scale, the enable devices' x en_scale."""
+    dn_, dp_ = round(hn * d_scale, 3), round(hp * d_scale, 3)
+    en_, ep_ = round(hn * en_scale, 3), round(hp * en_scale, 3)
+    return [f"XMND{k} pad dn n{k} 0 sg13_lv_nmos w={dn_}u l=0.13u m={nf}",
+            f"XMNE{k} n{k} en 0 0 sg13_lv_nmos w={en_}u l=0.13u m={nf}",
+            f"XMPD{k} pad dn p{k} vdd sg13_lv_pmos w={dp_}u l=0.13u m={nf}",
+            f"XMPE{k} p{k} enb vdd vdd sg13_lv_pmos w={ep_}u l=0.13u m={nf}"]
 
 
-def legs_r(wn: float, wp: float, corner: str, legs: int = LEGS) -> dict[str, float]:
+def legs_r(wn: float, wp: float, corner: str, legs: int = LEGS, leg_fn=None) -> dict[str, float]:
     """Pull-down and pull-up resistance of ``legs`` legs (ohm), ideal gate levels."""
     c = CORNERS[corner]
     vdd = c["vdd"]
@@ -75,7 +79,7 @@ def legs_r(wn: float, wp: float, corner: str, legs: int = LEGS) -> dict[str, flo
         lines = [_lib(corner), f".temp {c['temp']}", f"Vdd vdd 0 {vdd}", f"Vdn dn 0 {dn}",
                  f"Ven en 0 {vdd}", "Venb enb 0 0", f"Vpad pad 0 {vop}"]
         for k in range(legs):
-            lines += leg_lines(k, wn, wp)
+            lines += (leg_fn or leg_lines)(k, wn, wp)
         prints = [f"alter Vpad dc={vop - DV}", "op", "let i1 = i(vpad)", "print i1",
                   f"alter Vpad dc={vop + DV}", "op", "let i2 = i(vpad)", "print i2"]
         v = ngspice(f"r_{mode}_{wn}_{wp}_{corner}", lines, prints, OUT)
@@ -141,7 +145,7 @@ def chain_lines(chain: list[tuple[float, float]], din: str, dn: str) -> list[str
     return out
 
 
-def predriver(chain: list[tuple[float, float]], wn: float, wp: float, corner: str) -> dict[str, float]:
+def predriver(chain: list[tuple[float, float]], wn: float, wp: float, corner: str, leg_fn=None) -> dict[str, float]:
     """Edges at PAD and DN (ps), DIN->PAD delay (ps) and DIN capacitance (fF)."""
     c = CORNERS[corner]
     vdd = c["vdd"]
@@ -153,7 +157,7 @@ def predriver(chain: list[tuple[float, float]], wn: float, wp: float, corner: st
              f"Cpad pad 0 {PAD_CAP_F}"]
     lines += chain_lines(chain, "din", "dn")
     for k in range(LEGS):
-        lines += leg_lines(k, wn, wp)
+        lines += (leg_fn or leg_lines)(k, wn, wp)
     lo, hi = vdd / 4, 3 * vdd / 4
     lo_p, hi_p = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)       # PAD swings VDD/4..3VDD/4
     prints = ["tran 0.5p 2.4n",
@@ -176,6 +180,33 @@ CHAINS = {     # per inverter (NMOS fingers, finger um, PMOS fingers, finger um)
     "1.5-6-24": [(1, 1.5, 1, 3.5), (2, 3.0, 3, 4.7), (8, 3.0, 10, 5.6)],
     "2-8-32": [(1, 2.0, 1, 4.67), (3, 2.67, 4, 4.67), (10, 3.2, 14, 5.33)],
 }
+
+
+# Part 4 (a design study, not drawn): DN carries the gates of every leg's data devices; the
+# enable devices are static, so moving width from the data device to the enable device (same
+# fingers, enable fingers x en_scale, data fingers x d_scale) lightens DN.
+ASYM = [(1.0, 1.0), (2.0, 0.67), (2.0, 0.75), (3.0, 0.6)]
+
+
+def asym_rows() -> list[str]:
+    rows = ["", "## Lighter data devices, wider enable devices (a design study; not drawn)", "",
+            "The driver's own rate is set by DN (reports/driver.md). Enable fingers x en, data fingers x d "
+            "(NMOS and PMOS alike), the chosen pre-driver: R of eight legs (down / up, ohm, at 1/4 and "
+            "3/4 VDD) and the typ edges as in the pre-driver table.", "",
+            "| en x | data x | typ R8 | slow R8 | fast R8 | typ PAD rise / fall ps | typ DN fall ps | typ DIN->PAD ps |",
+            "|---|---|---|---|---|---|---|---|"]
+    for es, ds in ASYM:
+        def legs(k, hn, hp, nf=FINGERS, es=es, ds=ds):
+            return leg_lines(k, hn, hp, nf, es, ds)
+        r = {c: legs_r(DRIVER_HN, DRIVER_HP, c, leg_fn=legs) for c in CORNERS}
+        p = predriver(CHAINS["1.5-6-24"], DRIVER_HN, DRIVER_HP, "typ_1p20V_25C", leg_fn=legs)
+        rows.append(f"| {es:g} | {ds:g} | " + " | ".join(f"{r[c]['pd']:.1f} / {r[c]['pu']:.1f}" for c in CORNERS)
+                    + f" | {p['trise']:.1f} / {p['tfall']:.1f} | {p['tdn']:.1f} | {p['tdel']:.1f} |")
+        print(rows[-1], flush=True)
+    rows += ["", "Data fingers at 2/3 and enable fingers doubled cut DN's fall from ~76 to ~59 ps at about the "
+             "same PMOS resistance; the NMOS stack then needs data fingers nearer 3/4 (narrow NMOS fingers "
+             "lose more than their width). A re-sizing for the next version, with the eye re-measured."]
+    return rows
 
 
 def rppd_rows() -> list[str]:
@@ -253,6 +284,7 @@ def main(argv=None) -> int:
                  "capacitance into 25 ohm and the serialiser are: reports/driver.md)."]
     if not a.legs_only and not a.no_rppd:
         rows += rppd_rows()
+        rows += asym_rows()
     rows += ["", "Schematic vs extracted: the impedance table of the drawn slice "
              "(reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's "
              "eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and "

@@ -47,4 +47,17 @@ The drawn legs are MOS only, and their slope resistance at each code's own opera
 
 With an rppd of about 0.8 x 0.5 um per leg and stacks twice as wide, every corner has a code within 10 % at its own operating point (the legs become nearly linear: R(k) ~ R_leg / k). The price: twice the leg gate capacitance on DN (a pre-driver twice as large, slower DN edges, more energy per bit) and the rppd layers (GatPoly, PolyRes, SalBlock, EXTBlock, pSD) in each leg. The next step for item 6, not taken in this slice.
 
+## Lighter data devices, wider enable devices (a design study; not drawn)
+
+The driver's own rate is set by DN (reports/driver.md). Enable fingers x en, data fingers x d (NMOS and PMOS alike), the chosen pre-driver: R of eight legs (down / up, ohm, at 1/4 and 3/4 VDD) and the typ edges as in the pre-driver table.
+
+| en x | data x | typ R8 | slow R8 | fast R8 | typ PAD rise / fall ps | typ DN fall ps | typ DIN->PAD ps |
+|---|---|---|---|---|---|---|---|
+| 1 | 1 | 29.6 / 29.2 | 51.4 / 47.4 | 19.2 / 18.2 | 26.1 / 23.9 | 76.2 | 207.5 |
+| 2 | 0.67 | 33.7 / 29.6 | 59.4 / 47.8 | 21.2 / 18.5 | 22.5 / 20.9 | 59.3 | 190.8 |
+| 2 | 0.75 | 30.2 / 27.2 | 53.1 / 44.0 | 19.1 / 17.0 | 22.6 / 21.0 | 64.2 | 195.0 |
+| 3 | 0.6 | 35.9 / 29.8 | 63.6 / 48.2 | 22.3 / 18.7 | 21.8 / 20.5 | 55.7 | 187.1 |
+
+Data fingers at 2/3 and enable fingers doubled cut DN's fall from ~76 to ~59 ps at about the same PMOS resistance; the NMOS stack then needs data fingers nearer 3/4 (narrow NMOS fingers lose more than their width). A re-sizing for the next version, with the eye re-measured.
+
 Schematic vs extracted: the impedance table of the drawn slice (reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and Magic extracts capacitance only, so only the transient figures (reports/driver.md) move.
