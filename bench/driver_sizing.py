@@ -288,7 +288,10 @@ def main(argv=None) -> int:
     rows += ["", "Schematic vs extracted: the impedance table of the drawn slice "
              "(reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's "
              "eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and "
-             "Magic extracts capacitance only, so only the transient figures (reports/driver.md) move.", ""]
+             "Magic extracts capacitance only, so only the transient figures (reports/driver.md) move. DIN's "
+             "capacitance is the exception worth naming: 9.9 fF here, 22 fF extracted "
+             "(reports/driver_impedance.toml), the difference being DIN's Metal2 riser, which runs the "
+             "slice's height beside the VSS spine to reach the first inverter's two gate buses.", ""]
     a.report.write_text("\n".join(rows))
     return 0
 

@@ -119,6 +119,22 @@ def table(spec, corner: str, workdir: Path = WORK, netlist: tuple[Path, list[str
     return out
 
 
+def din_cap(spec, corner: str, workdir: Path = WORK, netlist: tuple[Path, list[str]] | None = None) -> float:
+    """DIN's capacitance (fF) on the extracted netlist: the charge one rising DIN edge (50 ps
+    ramp) draws, over VDD, all legs enabled, PAD into 50 ohm to VDD/2 (the charge method the
+    characterization uses for pin capacitance)."""
+    net, ports = netlist or extracted(spec, workdir)
+    vdd = CORNERS[corner]["vdd"]
+    nm = nodes(ports)
+    nm.update({p: "vdd" for p in ports if p.startswith("EN")})
+    lines = _head(corner, net) + [f"Vdd vdd 0 {vdd}", "Rbias vbias 0 1G",
+                                  f"Vdin din 0 PWL(0 0 100p 0 150p {vdd})", f"Vmid mid 0 {vdd / 2}",
+                                  f"Rt pad mid {R_LOAD:g}", f"X1 {' '.join(nm[p] for p in ports)} {spec.name}"]
+    prints = ["tran 0.5p 1.5n", "meas tran q integ i(vdin) from=50p to=1.4n", f"let cin = abs(q) / {vdd} * 1e15",
+              "print cin"]
+    return ngspice(f"cin_{corner}", lines, prints, workdir / spec.name)["cin"]
+
+
 def problems(tables: dict[str, dict[str, list[float]]]) -> list[str]:
     """What is wrong with a set of tables {corner: {way: [R..]}}: a step that does not fall,
     a corner with no code within R_TOL of R_TARGET in both directions."""
@@ -158,6 +174,8 @@ def toml_text(tables: dict[str, dict[str, list[float]]]) -> str:
     for corner, t in tables.items():
         out.append(f"[{corner}]")
         out.append(f"code = {best_code(t) or 0}")
+        if "din_ff" in t:
+            out.append(f"din_ff = {t['din_ff']:.3g}")
         for way in OPERATING:
             out.append(f"{way} = [" + ", ".join(f"{r:.4g}" for r in t[way]) + "]")
         for key in [f"{w}_op" for w in OPERATING] + [f"v_{w}" for w in OPERATING]:
@@ -181,12 +199,15 @@ def main(argv=None) -> int:
     try:
         from flintmux.layout.library import get
         t = measure(get(CELL))
+        for c in t:
+            t[c]["din_ff"] = din_cap(get(CELL), c)
     except (FlowError, ValueError) as exc:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2
     for c, tt in t.items():
         for w in list(OPERATING) + [f"{x}_op" for x in OPERATING] + [f"v_{x}" for x in OPERATING]:
             print(f"[z] {c:16s} {w:7s} " + " ".join(f"{r:7.3g}" for r in tt[w]))
+        print(f"[z] {c:16s} C(DIN) {tt['din_ff']:.2f} fF")
         print(f"[z] {c:16s} code {best_code(tt)}")
     bad = problems(t)
     for b in bad:

@@ -44,8 +44,10 @@ DESCRIPTION = {
            "the second table below (typ, five legs: 0.19 V and 0.97 V, wider than a linear 50 ohm "
            "source's VDD/4 .. 3 VDD/4, as the legs' chord resistance is below their slope); the "
            "termination's mid-rail can be the swing reference (VBIAS, flintmux_swingrefslice_1). Sizing: "
-           "bench/driver_sizing.py (reports/driver_sizing.md); DIN's capacitance ~10 fF, within "
-           "a flintmux_sermux_2's reach. PRBS7 eye at the pad against the kit's IOPadOut16mA/30mA: "
+           "bench/driver_sizing.py (reports/driver_sizing.md); DIN's capacitance ~10 fF at schematic "
+           "level and ~22 fF extracted (below: its Metal2 riser runs the slice's height to reach both "
+           "gate buses of the first inverter), within a flintmux_sermux_2's reach (40 fF is the eye "
+           "bench's heavy load). PRBS7 eye at the pad against the kit's IOPadOut16mA/30mA: "
            "reports/driver.md. No Liberty: the load is a terminated line (50 ohm to mid-rail), "
            "which an NLDM table over capacitive loads cannot express, and the characterization "
            "(flintmux.char) serves the row cells only; the Verilog model carries the DIN -> PAD "
@@ -156,6 +158,9 @@ def impedance_section(path: Path = IMPEDANCE) -> list[str]:
         for way in ("up", "down"):
             L.append(f"| {c} | pulling {way} | " + " | ".join(f"{r:.1f}" for r in d[c][way])
                      + f" | {d[c]['code'] if way == 'up' else ''} |")
+    if all("din_ff" in d[c] for c in corners):
+        L += ["", "DIN capacitance (charge of one rising edge over VDD, all legs on, extracted): "
+              + ", ".join(f"{c} {d[c]['din_ff']:.1f} fF" for c in corners) + "."]
     L += ["", "Codes: thermometer, EN0..EN<k-1> = 1, the rest 0; the code column is the number "
           "of legs whose worse direction is nearest the target.", "",
           "At each code's own operating point into 50 ohm to VDD/2 (PAD level V / slope ohm). The "

@@ -60,4 +60,4 @@ The driver's own rate is set by DN (reports/driver.md). Enable fingers x en, dat
 
 Data fingers at 2/3 and enable fingers doubled cut DN's fall from ~76 to ~59 ps at about the same PMOS resistance; the NMOS stack then needs data fingers nearer 3/4 (narrow NMOS fingers lose more than their width). A re-sizing for the next version, with the eye re-measured.
 
-Schematic vs extracted: the impedance table of the drawn slice (reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and Magic extracts capacitance only, so only the transient figures (reports/driver.md) move.
+Schematic vs extracted: the impedance table of the drawn slice (reports/driver_impedance.toml, python -m flintmux.verify.driverbench) reads the chosen row's eight-leg figures within 0.1 ohm: at DC the drawn devices are these (10 fingers each) and Magic extracts capacitance only, so only the transient figures (reports/driver.md) move. DIN's capacitance is the exception worth naming: 9.9 fF here, 22 fF extracted (reports/driver_impedance.toml), the difference being DIN's Metal2 riser, which runs the slice's height beside the VSS spine to reach the first inverter's two gate buses.
