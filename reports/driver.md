@@ -43,8 +43,9 @@ included (it flows from the driver's supply while PAD is high).
   (twice the stack width: they would make DN slower still unless the pre-drivers move into the legs).
 * **Against the kit pads.** sg13g2_IOPadOut16mA and _30mA, driven by the same extracted serialiser
   into the same load, open to 0.4 Gb/s at typ (0.84 / 0.86 UI) and 0.4 / 0.2 Gb/s at slow: ours
-  is 10x faster at typ and 5-10x at slow. Their DDJ (130-190 ps typ) and rise/fall DCD
-  (-230 to -350 ps typ) are set by the level shifter and the 3.3 V clamp drivers.
+  is 10x faster at typ and 5-10x at slow. Their DDJ is 130-190 ps and their rise/fall DCD
+  -230 to -350 ps at typ, up to 0.4 Gb/s (they drive PAD through a level shifter to 3.3 V and hv
+  clamp devices; which part costs what was not separated here).
 * **Energy per bit**, at each subject's best rate (the driver's supplies, termination current
   included): ours 1.42 pJ/bit at 4 Gb/s typ (5.7 mW), kit16 46 pJ/bit and kit30 74 pJ/bit at
   0.4 Gb/s typ (18.6 / 29.5 mW: a 3.3 V swing into 50 ohm to 1.65 V). Most of ours is the
