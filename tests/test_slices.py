@@ -33,20 +33,22 @@ def sgds():
 
 DAMAGED = "flintmux_tieslice_1_m1cut"     # a Metal1 gap of the tie slice closed below M1.b
 DAMAGED_TERM = "flintmux_termslice_1_m1cut"   # issue 19: the same damage in the termination slice
+DAMAGED_DRV = "flintmux_drvslice_1_m1cut"  # and one of the driver slice (issue 18)
 
 
 @pytest.fixture(scope="module")
 def sdrc(sgds):
-    """One kit DRC run: every slice's column, and a damaged tie slice's column (same run)."""
+    """One kit DRC run: every slice's column, and damaged tie and driver slices' columns (same run)."""
     from flintmux.verify.damage import spacing_cut
-    bad = OUT / "gds" / f"{DAMAGED}.gds"
-    spacing_cut(sgds["flintmux_tieslice_1"], "flintmux_tieslice_1", bad)
-    bad_term = OUT / "gds" / f"{DAMAGED_TERM}.gds"
-    spacing_cut(sgds["flintmux_termslice_1"], "flintmux_termslice_1", bad_term)
-    return run_drc({**sgds, DAMAGED: bad, DAMAGED_TERM: bad_term}, OUT / "drc", arrange=column_layout)
+    bad = {}
+    for dmg, name in ((DAMAGED, "flintmux_tieslice_1"), (DAMAGED_TERM, "flintmux_termslice_1"),
+                      (DAMAGED_DRV, "flintmux_drvslice_1")):
+        bad[dmg] = OUT / "gds" / f"{dmg}.gds"
+        spacing_cut(sgds[name], name, bad[dmg])
+    return run_drc({**sgds, **bad}, OUT / "drc", arrange=column_layout)
 
 
-@pytest.mark.parametrize("damaged", [DAMAGED, DAMAGED_TERM])
+@pytest.mark.parametrize("damaged", [DAMAGED, DAMAGED_TERM, DAMAGED_DRV])
 def test_slice_drc_catches_a_spacing_cut(sdrc, damaged):
     mine = {k: n for k, n in sdrc.by_block.items() if k.startswith(damaged + ":")}
     assert any(k.endswith(":M1.b") for k in mine), f"the M1.b cut in {damaged} was not reported: {sdrc.by_block}"
