@@ -167,8 +167,9 @@ def markdown(res: list[dict], seconds: float) -> str:
          "Liberty (the same comparison for the kit's own library).",
          "",
          "Split of the error: `shape` = the same cell behind an ideal linear ramp of the same 20-80 %",
-         "slew (what characterization applies) against the inverter-driven run; `table` = Liberty",
-         "against that ramp run (the bilinear interpolation between table points).",
+         "slew against the inverter-driven run; `table` = Liberty against that ramp run (ours: the",
+         "characterization's active input driver against the ideal ramp, plus the bilinear",
+         "interpolation between table points; the kit's: its characterizer against the ramp).",
          "",
          "| corner | cell | driver | arc | pin slew ps | load fF | simulated ps | ramp ps | Liberty ps "
          "| error % | shape % | table % |",
@@ -193,14 +194,15 @@ def markdown(res: list[dict], seconds: float) -> str:
                  f"table interpolation {min(tb) * 100:+.1f} .. {max(tb) * 100:+.1f} %")
     L += ["",
           "Reading: an ideal ramp with the same 20-80 % slew is faster than the inverter's real",
-          "waveform (slower tails, and the x16 input's own Miller charge bends it); the Liberty then",
-          "adds the bilinear interpolation between slew points 0.0186 / 0.0966 / 0.3294 ns. A",
-          "kit-inverter-shaped ramp taken from an inverter driving a plain capacitor recovers only",
-          "about a third of the shape part (measured on tinv_16 before its resizing, behind inv_4 at",
-          "64 ps: linear ramp 196.1 ps, inverter-shaped 198.1 ps, the real driven pin 202.5 ps, its",
-          "waveform replayed as an ideal source 202.5 ps): the rest is the cell's own feedback on its driver, which only an active",
-          "pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to",
-          "the index slews). The kit's own x8/x16 cells show the same pattern on this bench."]
+          "waveform (slower tails, and the x16 input's own Miller charge bends it: the `shape`",
+          "column). Our Liberty no longer assumes that ramp: since issue 15 the characterization",
+          "drives each switching pin through an active driver, the kit's own convention (its",
+          "ReleaseNotes: 'buf_1' active driver for all input pins): the output stage of",
+          "sg13g2_buf_1, scaled so that its slew into the pin's capacitance is the index slew",
+          "(flintmux.char, DRIVER_CELL). The table column therefore now carries the shape too",
+          "(positive: the Liberty above the ideal-ramp run), and the error column is what is left.",
+          "The kit's own x8/x16 cells show the ideal-ramp pattern on this bench with the kit's",
+          "tables; the kit's Liberty comes from a commercial characterizer, ours from flintmux.char."]
     L += ["", f"Bench wall time: {seconds:.0f} s.", ""]
     return "\n".join(L)
 

@@ -62,9 +62,30 @@ def checked_arc(spec):
     return None
 
 
+def driver_sizes(cell: str, pin: str, slew: float, corner: str) -> tuple[float, float]:
+    """The input driver's device multipliers (pull-up, pull-down) that the characterization
+    calibrated for `pin` at `slew` (its raw json, written beside the regenerated Liberty)."""
+    r = json.loads((char.char_root() / cell / f"{corner}.json").read_text())
+    mp, mn, _ = r["driver"]["per_pin"][pin][f"{slew:g}"]
+    return mp, mn
+
+
+def driven_pin(tag: str, node: str, points: list[tuple[float, float]], sizes) -> list[str]:
+    """The Liberty's input convention (flintmux.char: DRIVER_CELL's output stage, scaled):
+    `points` (ns, V) are the levels the pin is driven to; the stage's gate takes the inverse."""
+    vdd_of = max(v for _, v in points)
+    pwl = " ".join(f"{t:.6f}n {vdd_of - v:g}" for t, v in points)
+    mp, mn = sizes
+    lines = [f"Vg{tag} g{tag} 0 PWL({pwl})"]
+    for ln in char.driver_stage(tag, f"g{tag}", node):
+        lines.append(ln + f" m={mp if ln.split()[0].endswith('P') else mn:.6g}")
+    return lines
+
+
 def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -> float:
     """Independent single-point deck (ngspice -b, 1 ps steps): worst output-rise delay over
-    the sensitizing side states, one DUT copy per state. Returns ns."""
+    the sensitizing side states, one DUT copy per state, the switching pin driven as the
+    Liberty defines its input (the calibrated driver stage, see driven_pin). Returns ns."""
     c = char.CORNERS[corner]
     vdd = c["vdd"]
     if workdir.exists():
@@ -79,8 +100,9 @@ def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -
     t0 = 0.2
     lines = [f"* independent check {spec.name} {arc['pin']}->{arc['out']} cell_rise",
              f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
-             f".temp {c['temp']}", f"Vdd vdd 0 {vdd}"]
+             f".temp {c['temp']}", f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}"]
     meas = []
+    sizes = driver_sizes(spec.name, arc["pin"], arc["slew"], corner)
     for k, side in enumerate(arc["sides"]):
         lo = char.output_value(spec, arc["out"], {**side, arc["pin"]: 0})
         v0, v1 = (0, vdd) if lo == "0" else (vdd, 0)          # the pin edge that makes out rise
@@ -89,7 +111,7 @@ def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -
             if p in spec.inputs:
                 nodes.append(f"i{k}_{p}")
                 if p == arc["pin"]:
-                    lines.append(f"V{k}_{p} i{k}_{p} 0 PWL(0 {v0} {t0}n {v0} {t0 + ramp:.6f}n {v1})")
+                    lines += driven_pin(f"{k}{p}", f"i{k}_{p}", [(0, v0), (t0, v0), (t0 + ramp, v1)], sizes)
                 else:
                     lines.append(f"V{k}_{p} i{k}_{p} 0 {side[p] * vdd}")
             elif p in spec.outputs:
@@ -161,8 +183,9 @@ def regen():
 
 
 @pytest.fixture(scope="session")
-def resim():
-    """Per cell: the checked arc and its independently simulated cell_rise (typ, ns)."""
+def resim(regen):
+    """Per cell: the checked arc and its independently simulated cell_rise (typ, ns); the
+    driver sizes come from the regenerated characterization (hence `regen`)."""
     out = {}
     for n in NAMES:
         spec = CELLS[n]
@@ -309,11 +332,12 @@ def simulate_clk_rise(spec, net: Path, slew: float, load: float, corner: str, wo
     level = {q["rise"]: vdd, q["fall"]: 0}
     nodes, lines = [], [f"* independent check {spec.name} {q['clock']} rise -> {spec.outputs[0]} rise",
                         f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
-                        f".temp {c['temp']}", f"Vdd vdd 0 {vdd}"]
+                        f".temp {c['temp']}", f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}"]
+    sizes = driver_sizes(spec.name, q["clock"], slew, corner)
     for p in ports:
         if p == q["clock"]:
             nodes.append("ck")
-            lines.append(f"Vck ck 0 PWL(0 {vdd} {tf}n {vdd} {tf + ramp:.6f}n 0 {tr}n 0 {tr + ramp:.6f}n {vdd})")
+            lines += driven_pin("ck", "ck", [(0, vdd), (tf, vdd), (tf + ramp, 0), (tr, 0), (tr + ramp, vdd)], sizes)
         elif p in spec.inputs:
             nodes.append(f"i_{p}")
             lines.append(f"V_{p} i_{p} 0 {level[p]}")
@@ -337,7 +361,7 @@ def simulate_clk_rise(spec, net: Path, slew: float, load: float, corner: str, wo
 
 
 @pytest.mark.parametrize("name", SEQ)
-def test_sequential_clock_arc_resimulated_within_10_percent(name):
+def test_sequential_clock_arc_resimulated_within_10_percent(name, regen):
     spec = CELLS[name]
     slew, load = char.SLEWS[2], char.loads_for(spec)[2]
     gds = build_cell(spec, CHECK / "gds")
@@ -415,3 +439,48 @@ def test_opensta_times_sequential_cell(name):
     want = liberty.interpolate(i1, i2, rows, 0.05, 0.01)
     got = float(m.group(1))
     assert abs(got - want) <= 0.01 * want + 5e-4, f"OpenSTA {ck}->{out} rise {got} ns, table {want:.5f} ns"
+
+
+# ------------------------------------------------------------- input driver --
+@pytest.mark.parametrize("name", [PILOT, "flintmux_tinv_16"] + SEQ[:1])
+def test_input_driver_makes_the_index_slew(name, regen):
+    """The Liberty's input convention, re-simulated on its own: the driver stage with the
+    multipliers the characterization calibrated (json), its gate a ramp of slew/0.6, into a
+    capacitor of the pin's rise (fall) capacitance as the regenerated Liberty states it, makes
+    a 20-80 % rising (falling) slew within 1 % of every index slew, for every input pin
+    (one ngspice -b deck per slew, steps of slew/50)."""
+    from flintmux.views import libread
+    spec = CELLS[name]
+    vdd = char.CORNERS[TYP]["vdd"]
+    lib = libread.parse(liberty.cell_lib_path(regen, name, TYP).read_text())
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    bad = []
+    for k, s in enumerate(char.SLEWS):
+        wd = CHECK / name / "driver" / str(k)
+        if wd.exists():
+            shutil.rmtree(wd)
+        wd.mkdir(parents=True)
+        (wd / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
+        lines = [f"* input driver check {name} slew {s}", f".lib '{kit / 'models/cornerMOSlv.lib'}' mos_tt",
+                 ".temp 25", f"Vddd vddd 0 {vdd}"]
+        meas, ramp = [], s / 0.6
+        for pin in spec.inputs:
+            p = libread.cell(lib, name).sub("pin", pin)[0]
+            cap = {"r": float(p.attrs["rise_capacitance"]), "f": float(p.attrs["fall_capacitance"])}
+            for e, pts in (("r", [(0, 0), (0.02, 0), (0.02 + ramp, vdd)]),
+                           ("f", [(0, vdd), (0.02, vdd), (0.02 + ramp, 0)])):
+                tag = f"{pin}{e}".lower()
+                lines += driven_pin(tag, f"o{tag}", pts, driver_sizes(name, pin, s, TYP))
+                lines.append(f"C{tag} o{tag} 0 {cap[e]}p")
+                a, b, d = (0.2, 0.8, "RISE") if e == "r" else (0.8, 0.2, "FALL")
+                meas.append(f".meas tran s{tag} TRIG v(o{tag}) VAL={a * vdd} {d}=1 "
+                            f"TARG v(o{tag}) VAL={b * vdd} {d}=1")
+        lines += [f".tran {s / 50:.5g}n {0.02 + 2 * ramp + 8 * s:.5g}n 0 {s / 50:.5g}n"] + meas + [".end"]
+        (wd / "check.cir").write_text("\n".join(lines) + "\n")
+        r = run(["ngspice", "-b", "check.cir"], cell=name, step="driver", log=wd / "check.log", cwd=wd, env=env,
+                timeout=timeout_for("sim"))
+        got = {m.lower(): float(v) * 1e9 for m, v in re.findall(r"^(s\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
+        bad += [f"{pin}{e} at {s} ns: {got.get(f's{pin}{e}'.lower())} ns" for pin in spec.inputs for e in "rf"
+                if f"s{pin}{e}".lower() not in got or abs(got[f"s{pin}{e}".lower()] / s - 1) > 0.01]
+    assert not bad, f"{name}: the calibrated input driver misses the index slew: {bad[:6]} (see {CHECK / name})"

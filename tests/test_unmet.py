@@ -33,8 +33,8 @@ def test_list_is_honest(results):
 
 
 def test_met_figure_left_in_the_list_is_caught(results):
-    """A row for a goal that is met (mux2tg_1 beats sg13g2_mux2_1 today) must be removed."""
-    fig = "flintmux_mux2tg_1 area x delay vs the best kit mux (Liberty, typ and slow)"
+    """A row for a goal that is met (tbuf_16 beats sg13g2_ebufn_4 today) must be removed."""
+    fig = "flintmux_tbuf_16 area x delay vs the best kit tbuf (Liberty, typ and slow)"
     assert results[fig][0], f"{fig} is no longer met: pick another met goal for this test"
     row = dict(figure=fig, goal="x", measured=results[fig][1], command="x", issue="x")
     bad = unmet.honesty(unmet.load() + [row], results)

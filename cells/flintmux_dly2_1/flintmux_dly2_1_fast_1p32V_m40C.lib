@@ -74,44 +74,44 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1654, 0.1811, 0.2211, 0.3006, 0.4609, 0.7234", \
-            "0.18, 0.1956, 0.2356, 0.3151, 0.4755, 0.7378", \
-            "0.2364, 0.2532, 0.2956, 0.3759, 0.5366, 0.7993", \
-            "0.2896, 0.3095, 0.3599, 0.4504, 0.6187, 0.8867", \
-            "0.267, 0.2892, 0.3476, 0.4469, 0.621, 0.8922" \
+            "0.1692, 0.1848, 0.2249, 0.3044, 0.4645, 0.7271", \
+            "0.1945, 0.2102, 0.2507, 0.3311, 0.4918, 0.7543", \
+            "0.2576, 0.2742, 0.3166, 0.3996, 0.563, 0.8265", \
+            "0.2831, 0.3033, 0.3552, 0.4476, 0.6191, 0.8894", \
+            "0.2388, 0.2615, 0.3229, 0.4271, 0.6077, 0.8853" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03102, 0.0433, 0.08127, 0.1782, 0.4037, 0.7865", \
-            "0.0311, 0.04329, 0.08147, 0.1786, 0.4041, 0.7865", \
-            "0.03693, 0.04938, 0.08647, 0.1805, 0.4042, 0.7865", \
-            "0.06812, 0.07894, 0.1145, 0.2049, 0.4225, 0.8006", \
-            "0.0991, 0.1093, 0.1447, 0.2294, 0.44, 0.8135" \
+            "0.03121, 0.04347, 0.08152, 0.1784, 0.4039, 0.7865", \
+            "0.03224, 0.04459, 0.08295, 0.1801, 0.4045, 0.7868", \
+            "0.03889, 0.05095, 0.08919, 0.1859, 0.4091, 0.7886", \
+            "0.07446, 0.08515, 0.1206, 0.2114, 0.4302, 0.8063", \
+            "0.1091, 0.1198, 0.1567, 0.2425, 0.4552, 0.828" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2524, 0.2732, 0.322, 0.4083, 0.5574, 0.7823", \
-            "0.267, 0.2863, 0.3351, 0.4213, 0.5705, 0.7956", \
-            "0.3512, 0.3705, 0.4191, 0.5051, 0.6543, 0.8796", \
-            "0.6136, 0.6343, 0.6891, 0.7874, 0.9527, 1.191", \
-            "0.882, 0.9036, 0.9617, 1.065, 1.236, 1.478" \
+            "0.2561, 0.2763, 0.325, 0.4114, 0.5601, 0.7854", \
+            "0.2775, 0.2966, 0.3455, 0.4327, 0.5835, 0.8097", \
+            "0.3651, 0.3844, 0.434, 0.5232, 0.6787, 0.9088", \
+            "0.6366, 0.657, 0.7114, 0.8088, 0.975, 1.218", \
+            "0.9365, 0.9587, 1.019, 1.127, 1.307, 1.565" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04788, 0.0608, 0.09805, 0.178, 0.35, 0.6444", \
-            "0.0479, 0.06086, 0.09825, 0.1786, 0.3502, 0.6443", \
-            "0.0479, 0.06089, 0.09829, 0.1789, 0.3506, 0.6444", \
-            "0.07906, 0.08992, 0.1273, 0.2106, 0.385, 0.6678", \
-            "0.1069, 0.116, 0.1501, 0.231, 0.401, 0.6914" \
+            "0.04821, 0.06111, 0.09845, 0.1786, 0.3505, 0.6445", \
+            "0.04958, 0.06236, 0.1001, 0.1815, 0.3538, 0.6465", \
+            "0.05561, 0.0679, 0.1057, 0.1886, 0.363, 0.6544", \
+            "0.0865, 0.09662, 0.1321, 0.2149, 0.3924, 0.6885", \
+            "0.1201, 0.1295, 0.1639, 0.2468, 0.4282, 0.7274" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001527, -0.001043, -0.0008373, -0.0002659, 0.00005825, 0.0001087", \
-            "-0.00192, -0.00206, -0.001846, -0.0014, -0.001266, -0.001272", \
-            "-0.002188, -0.00253, -0.002593, -0.002437, -0.002176, -0.002083", \
-            "0.002396, 0.001173, 0.00008165, -0.0002896, -0.0003218, -0.0002603", \
-            "0.009328, 0.007537, 0.005312, 0.004318, 0.003931, 0.003836" \
+            "-0.001492, -0.0009782, -0.0007239, 0.00004347, -0.0001955, -0.000245", \
+            "-0.001814, -0.001987, -0.001835, -0.001355, -0.001036, -0.00104", \
+            "-0.001998, -0.002411, -0.002554, -0.002383, -0.00211, -0.002011", \
+            "0.00395, 0.002568, 0.001153, 0.0005717, 0.0004495, 0.000497", \
+            "0.01267, 0.01079, 0.008138, 0.00676, 0.006122, 0.005955" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01462, 0.02472, 0.02427, 0.02445, 0.025, 0.02465", \
-            "0.02395, 0.02357, 0.02349, 0.02388, 0.02389, 0.02386", \
-            "0.02411, 0.02353, 0.0232, 0.02333, 0.02346, 0.02345", \
-            "0.02967, 0.02823, 0.02653, 0.02598, 0.02591, 0.02593", \
-            "0.03638, 0.03451, 0.03177, 0.03057, 0.0302, 0.03012" \
+            "0.01425, 0.02478, 0.02435, 0.02435, 0.02483, 0.02447", \
+            "0.02377, 0.02345, 0.02346, 0.02374, 0.02383, 0.02371", \
+            "0.02368, 0.02321, 0.02307, 0.02334, 0.02349, 0.02347", \
+            "0.02714, 0.02603, 0.02508, 0.0256, 0.02631, 0.02646", \
+            "0.03565, 0.03397, 0.03148, 0.031, 0.0318, 0.0323" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01271;
-      rise_capacitance : 0.01271;
-      rise_capacitance_range (0.01271, 0.01271);
-      fall_capacitance : 0.01271;
-      fall_capacitance_range (0.01271, 0.01271);
+      capacitance : 0.0127;
+      rise_capacitance : 0.01269;
+      rise_capacitance_range (0.01269, 0.01269);
+      fall_capacitance : 0.0127;
+      fall_capacitance_range (0.0127, 0.0127);
     }
   }
 }

@@ -74,44 +74,44 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4393, 0.4819, 0.5859, 0.7865, 1.185, 1.834", \
-            "0.4508, 0.4936, 0.5976, 0.7981, 1.196, 1.846", \
-            "0.5104, 0.5532, 0.6572, 0.8574, 1.256, 1.905", \
-            "0.7571, 0.8068, 0.9244, 1.139, 1.54, 2.189", \
-            "0.9019, 0.9587, 1.091, 1.32, 1.739, 2.402" \
+            "0.4452, 0.4876, 0.5915, 0.792, 1.191, 1.84", \
+            "0.4697, 0.5127, 0.6175, 0.8191, 1.218, 1.867", \
+            "0.5538, 0.5978, 0.7049, 0.9092, 1.31, 1.96", \
+            "0.8014, 0.8516, 0.971, 1.189, 1.601, 2.256", \
+            "0.9423, 1, 1.136, 1.371, 1.796, 2.461" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08728, 0.118, 0.2108, 0.4439, 0.9849, 1.907", \
-            "0.08751, 0.1183, 0.2113, 0.4443, 0.9849, 1.907", \
-            "0.08755, 0.1181, 0.2115, 0.444, 0.9854, 1.907", \
-            "0.1195, 0.1501, 0.2428, 0.4658, 0.9908, 1.908", \
-            "0.1664, 0.1955, 0.284, 0.505, 1.032, 1.933" \
+            "0.08743, 0.1182, 0.211, 0.444, 0.9853, 1.907", \
+            "0.08904, 0.1199, 0.2131, 0.4455, 0.986, 1.907", \
+            "0.09309, 0.1243, 0.2187, 0.4511, 0.9887, 1.908", \
+            "0.1251, 0.156, 0.2497, 0.48, 1.011, 1.92", \
+            "0.1774, 0.2066, 0.297, 0.5201, 1.044, 1.947" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.5659, 0.6141, 0.7283, 0.929, 1.288, 1.845", \
-            "0.5786, 0.6267, 0.7409, 0.9417, 1.3, 1.858", \
-            "0.6488, 0.6969, 0.8111, 1.012, 1.37, 1.928", \
-            "1.029, 1.082, 1.2, 1.402, 1.761, 2.319", \
-            "1.386, 1.442, 1.577, 1.808, 2.201, 2.765" \
+            "0.5713, 0.6193, 0.7334, 0.9344, 1.293, 1.851", \
+            "0.5918, 0.64, 0.7548, 0.9573, 1.318, 1.875", \
+            "0.6826, 0.7308, 0.8466, 1.052, 1.417, 1.976", \
+            "1.056, 1.108, 1.232, 1.449, 1.831, 2.406", \
+            "1.437, 1.494, 1.629, 1.861, 2.259, 2.851" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.109, 0.1397, 0.2238, 0.4116, 0.8282, 1.548", \
-            "0.1091, 0.1398, 0.2242, 0.4119, 0.8282, 1.548", \
-            "0.1091, 0.1397, 0.2242, 0.4119, 0.8283, 1.548", \
-            "0.1335, 0.1606, 0.2359, 0.4169, 0.8299, 1.549", \
-            "0.1761, 0.205, 0.2913, 0.4832, 0.8821, 1.571" \
+            "0.1092, 0.1399, 0.2242, 0.4118, 0.8283, 1.548", \
+            "0.1107, 0.1416, 0.227, 0.4149, 0.8307, 1.549", \
+            "0.1143, 0.1452, 0.2319, 0.4235, 0.8385, 1.554", \
+            "0.1449, 0.1746, 0.2614, 0.4567, 0.8777, 1.586", \
+            "0.1933, 0.2208, 0.3044, 0.4975, 0.9216, 1.636" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0001472, -0.000002989, 0.00009401, 0.0003684, 0.0006973, 0.0007118", \
-            "-0.0005241, -0.0004935, -0.0003129, 0.00001649, 0.0002078, 0.000203", \
-            "-0.001135, -0.001109, -0.0009272, -0.0006949, -0.0005376, -0.0005154", \
-            "-0.001246, -0.00136, -0.001353, -0.001231, -0.001091, -0.001006", \
-            "-0.0003612, -0.0006713, -0.0008364, -0.0008143, -0.0007201, -0.0006351" \
+            "-0.0000908, 0.0002187, 0.0002924, 0.0002123, 0.0005686, 0.0005627", \
+            "-0.0004711, -0.0004436, -0.000236, 0.0001473, 0.0003308, 0.0003325", \
+            "-0.001078, -0.001074, -0.0009285, -0.0006876, -0.0005142, -0.0004769", \
+            "-0.001122, -0.00128, -0.001319, -0.001219, -0.001082, -0.0009931", \
+            "-0.000002252, -0.0003805, -0.0006362, -0.0006744, -0.0005982, -0.0005135" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01415, 0.01488, 0.01506, 0.01536, 0.01521, 0.01505", \
-            "0.01412, 0.01434, 0.01465, 0.01497, 0.01509, 0.01504", \
-            "0.01388, 0.01398, 0.01421, 0.0145, 0.0146, 0.01458", \
-            "0.01428, 0.01413, 0.0141, 0.01422, 0.01436, 0.0144", \
-            "0.01532, 0.01495, 0.0147, 0.0147, 0.0148, 0.01488" \
+            "0.01415, 0.0149, 0.01482, 0.0162, 0.01545, 0.01535", \
+            "0.0141, 0.01433, 0.01467, 0.01493, 0.01506, 0.01501", \
+            "0.0137, 0.01388, 0.01421, 0.0145, 0.01463, 0.0146", \
+            "0.01343, 0.0135, 0.01385, 0.0142, 0.01437, 0.01442", \
+            "0.01446, 0.01423, 0.01431, 0.01467, 0.01491, 0.015" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01106;
-      rise_capacitance : 0.01106;
-      rise_capacitance_range (0.01106, 0.01106);
-      fall_capacitance : 0.01106;
-      fall_capacitance_range (0.01106, 0.01106);
+      capacitance : 0.01104;
+      rise_capacitance : 0.01105;
+      rise_capacitance_range (0.01105, 0.01105);
+      fall_capacitance : 0.01104;
+      fall_capacitance_range (0.01104, 0.01104);
     }
   }
 }

@@ -74,44 +74,44 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2507, 0.2757, 0.3382, 0.4624, 0.7147, 1.129", \
-            "0.2651, 0.2901, 0.3526, 0.4769, 0.7291, 1.143", \
-            "0.3332, 0.3582, 0.4205, 0.5445, 0.797, 1.211", \
-            "0.4749, 0.506, 0.5809, 0.7173, 0.9798, 1.398", \
-            "0.5191, 0.555, 0.6415, 0.7884, 1.055, 1.476" \
+            "0.2553, 0.2803, 0.3428, 0.4671, 0.7196, 1.133", \
+            "0.2821, 0.3074, 0.3706, 0.4959, 0.7485, 1.162", \
+            "0.3623, 0.3885, 0.4538, 0.5818, 0.8366, 1.251", \
+            "0.5017, 0.5336, 0.6105, 0.7498, 1.014, 1.435", \
+            "0.508, 0.5452, 0.6357, 0.7878, 1.061, 1.487" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04892, 0.06796, 0.1268, 0.2781, 0.6304, 1.228", \
-            "0.049, 0.06806, 0.1271, 0.2782, 0.6303, 1.228", \
-            "0.04922, 0.06827, 0.1273, 0.2784, 0.6306, 1.228", \
-            "0.08543, 0.1032, 0.1595, 0.3049, 0.6496, 1.237", \
-            "0.1236, 0.1408, 0.1946, 0.3314, 0.6657, 1.256" \
+            "0.04912, 0.06815, 0.1271, 0.2782, 0.6306, 1.228", \
+            "0.05033, 0.06943, 0.1289, 0.2803, 0.6313, 1.228", \
+            "0.05544, 0.07462, 0.1345, 0.2856, 0.6344, 1.229", \
+            "0.09297, 0.1105, 0.1669, 0.3125, 0.6561, 1.244", \
+            "0.1357, 0.1535, 0.2078, 0.3453, 0.6807, 1.265" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.365, 0.3952, 0.467, 0.592, 0.8108, 1.146", \
-            "0.3778, 0.4076, 0.4794, 0.6044, 0.8234, 1.159", \
-            "0.4575, 0.4874, 0.5591, 0.6838, 0.9028, 1.238", \
-            "0.7808, 0.8139, 0.8959, 1.038, 1.268, 1.605", \
-            "1.082, 1.117, 1.204, 1.352, 1.596, 1.954" \
+            "0.3691, 0.3991, 0.4709, 0.596, 0.8148, 1.15", \
+            "0.3897, 0.4195, 0.4916, 0.618, 0.8386, 1.175", \
+            "0.4836, 0.5134, 0.5862, 0.7148, 0.9401, 1.279", \
+            "0.8082, 0.8407, 0.9207, 1.059, 1.298, 1.652", \
+            "1.14, 1.176, 1.264, 1.414, 1.664, 2.029" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06836, 0.08767, 0.1405, 0.2554, 0.5062, 0.9376", \
-            "0.0684, 0.08772, 0.1407, 0.2557, 0.5064, 0.9378", \
-            "0.06845, 0.08768, 0.1408, 0.2565, 0.5066, 0.9379", \
-            "0.09894, 0.1176, 0.1734, 0.2898, 0.5254, 0.943", \
-            "0.133, 0.1485, 0.1997, 0.316, 0.5654, 0.99" \
+            "0.06862, 0.08792, 0.1408, 0.2559, 0.5066, 0.9377", \
+            "0.07006, 0.0894, 0.1431, 0.2594, 0.5092, 0.9393", \
+            "0.07426, 0.0933, 0.1477, 0.2664, 0.5181, 0.9454", \
+            "0.1076, 0.1244, 0.1771, 0.2965, 0.5531, 0.9829", \
+            "0.1482, 0.1634, 0.2131, 0.3293, 0.5849, 1.017" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0005609, -0.0004781, -0.0001704, 0.0002574, 0.0005652, 0.0006425", \
-            "-0.001187, -0.001157, -0.0009077, -0.0006202, -0.0003283, -0.000351", \
-            "-0.001939, -0.001947, -0.001787, -0.001486, -0.001257, -0.001192", \
-            "-0.001006, -0.001399, -0.001587, -0.001529, -0.001389, -0.001278", \
-            "0.001421, 0.0006143, 0.00002626, -0.0001279, -0.00009359, -0.0000136" \
+            "-0.0005059, -0.0003414, 0.00004959, 0.0003112, 0.0004477, 0.0003629", \
+            "-0.001108, -0.001098, -0.0008617, -0.0003654, -0.0001138, -0.0001099", \
+            "-0.001854, -0.00191, -0.001783, -0.001537, -0.001283, -0.001207", \
+            "-0.0005033, -0.001015, -0.001338, -0.001364, -0.001248, -0.001135", \
+            "0.002584, 0.001652, 0.0008476, 0.0005432, 0.0005066, 0.0005777" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01584, 0.01909, 0.01919, 0.01958, 0.01962, 0.01917", \
-            "0.0181, 0.0182, 0.01851, 0.0191, 0.01911, 0.01896", \
-            "0.01788, 0.01782, 0.01801, 0.01831, 0.01844, 0.01841", \
-            "0.01955, 0.01899, 0.01863, 0.01865, 0.01878, 0.01885", \
-            "0.02204, 0.02112, 0.02032, 0.02012, 0.02016, 0.02024" \
+            "0.01573, 0.01912, 0.01907, 0.01933, 0.01981, 0.02058", \
+            "0.01801, 0.01814, 0.01852, 0.01892, 0.01899, 0.01891", \
+            "0.01749, 0.01757, 0.01793, 0.01828, 0.01845, 0.01842", \
+            "0.01787, 0.01761, 0.01786, 0.0185, 0.01883, 0.01891", \
+            "0.02073, 0.01996, 0.01951, 0.01998, 0.02057, 0.02077" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01175;
-      rise_capacitance : 0.01176;
-      rise_capacitance_range (0.01176, 0.01176);
-      fall_capacitance : 0.01175;
-      fall_capacitance_range (0.01175, 0.01175);
+      capacitance : 0.01174;
+      rise_capacitance : 0.01174;
+      rise_capacitance_range (0.01174, 0.01174);
+      fall_capacitance : 0.01174;
+      fall_capacitance_range (0.01174, 0.01174);
     }
   }
 }

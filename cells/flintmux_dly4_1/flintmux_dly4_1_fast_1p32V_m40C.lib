@@ -74,44 +74,44 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4955, 0.5113, 0.5514, 0.6311, 0.7926, 1.056", \
-            "0.5245, 0.5404, 0.5805, 0.6605, 0.8223, 1.085", \
-            "0.5935, 0.6094, 0.6496, 0.7298, 0.8925, 1.156", \
-            "0.7531, 0.7691, 0.8093, 0.8895, 1.052, 1.315", \
-            "0.8992, 0.9151, 0.9554, 1.036, 1.198, 1.461" \
+            "0.499, 0.5149, 0.555, 0.635, 0.7975, 1.062", \
+            "0.5363, 0.5522, 0.5924, 0.6727, 0.8356, 1.099", \
+            "0.6289, 0.6448, 0.6849, 0.7649, 0.9275, 1.191", \
+            "0.9381, 0.9541, 0.9944, 1.075, 1.237, 1.5", \
+            "1.297, 1.313, 1.354, 1.434, 1.597, 1.86" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03647, 0.04771, 0.08408, 0.1804, 0.4051, 0.7859", \
-            "0.03649, 0.04785, 0.08422, 0.1808, 0.4052, 0.7857", \
-            "0.03659, 0.04785, 0.08428, 0.1807, 0.4053, 0.7858", \
-            "0.03667, 0.04785, 0.08449, 0.1808, 0.4053, 0.786", \
-            "0.03691, 0.04815, 0.08442, 0.1809, 0.4055, 0.786" \
+            "0.03648, 0.0477, 0.08408, 0.1804, 0.405, 0.7858", \
+            "0.03659, 0.04781, 0.08421, 0.1807, 0.4054, 0.786", \
+            "0.03663, 0.04784, 0.08442, 0.1807, 0.4054, 0.7859", \
+            "0.03716, 0.04831, 0.08483, 0.181, 0.4056, 0.7861", \
+            "0.03899, 0.05007, 0.08612, 0.182, 0.4062, 0.7864" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4216, 0.4511, 0.4969, 0.5792, 0.7254, 0.9503", \
-            "0.4624, 0.4806, 0.5266, 0.609, 0.7554, 0.9794", \
-            "0.5248, 0.5429, 0.5888, 0.6715, 0.8185, 1.043", \
-            "0.6358, 0.654, 0.6999, 0.7826, 0.9297, 1.154", \
-            "0.7075, 0.7256, 0.7716, 0.8543, 1.001, 1.225" \
+            "0.4266, 0.4541, 0.4999, 0.5826, 0.7296, 0.9543", \
+            "0.4723, 0.4904, 0.5364, 0.6191, 0.7665, 0.9905", \
+            "0.5541, 0.5722, 0.618, 0.7006, 0.8475, 1.072", \
+            "0.7542, 0.7723, 0.8184, 0.9012, 1.048, 1.272", \
+            "0.8456, 0.8638, 0.9102, 0.9935, 1.141, 1.365" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04794, 0.05975, 0.09506, 0.1741, 0.3465, 0.642", \
-            "0.04801, 0.05981, 0.0952, 0.1743, 0.347, 0.6419", \
-            "0.048, 0.05979, 0.09522, 0.1747, 0.3469, 0.642", \
-            "0.04805, 0.05987, 0.09532, 0.1747, 0.347, 0.6421", \
-            "0.04828, 0.06005, 0.09553, 0.1746, 0.3471, 0.6421" \
+            "0.04795, 0.05976, 0.09508, 0.1741, 0.3466, 0.642", \
+            "0.04801, 0.0598, 0.09525, 0.1742, 0.347, 0.6421", \
+            "0.04799, 0.05983, 0.09524, 0.1747, 0.3471, 0.642", \
+            "0.04856, 0.06033, 0.09579, 0.175, 0.3473, 0.642", \
+            "0.04975, 0.06145, 0.09694, 0.1762, 0.3481, 0.6427" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02036, 0.02915, 0.02901, 0.02923, 0.02951, 0.02952", \
-            "0.02854, 0.02843, 0.02856, 0.02879, 0.02896, 0.02906", \
-            "0.0291, 0.02883, 0.02884, 0.02911, 0.02944, 0.02952", \
-            "0.03325, 0.03291, 0.03282, 0.03303, 0.03334, 0.03343", \
-            "0.03996, 0.0396, 0.03951, 0.03971, 0.03995, 0.04004" \
+            "0.02021, 0.02921, 0.02908, 0.02933, 0.02948, 0.02935", \
+            "0.02844, 0.02831, 0.02847, 0.02876, 0.02909, 0.02917", \
+            "0.0291, 0.02882, 0.0288, 0.02904, 0.0293, 0.02939", \
+            "0.03785, 0.03748, 0.03737, 0.03755, 0.03777, 0.03786", \
+            "0.05288, 0.05245, 0.05227, 0.05238, 0.05255, 0.05264" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02323, 0.03446, 0.03401, 0.03425, 0.03434, 0.03408", \
-            "0.03414, 0.03372, 0.03365, 0.03386, 0.03398, 0.03405", \
-            "0.03483, 0.0342, 0.03392, 0.03412, 0.03447, 0.03444", \
-            "0.03894, 0.03822, 0.03783, 0.03802, 0.03821, 0.03828", \
-            "0.04557, 0.04484, 0.04444, 0.04462, 0.04481, 0.04483" \
+            "0.02314, 0.03453, 0.03407, 0.03428, 0.03447, 0.03428", \
+            "0.0341, 0.03366, 0.03357, 0.03389, 0.03403, 0.03395", \
+            "0.03477, 0.03413, 0.03383, 0.03405, 0.03424, 0.03424", \
+            "0.04277, 0.04206, 0.04169, 0.0419, 0.04212, 0.04212", \
+            "0.05751, 0.05677, 0.05636, 0.05657, 0.05683, 0.05692" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003068;
-      rise_capacitance : 0.003068;
-      rise_capacitance_range (0.003068, 0.003068);
-      fall_capacitance : 0.003068;
-      fall_capacitance_range (0.003068, 0.003068);
+      capacitance : 0.003063;
+      rise_capacitance : 0.003069;
+      rise_capacitance_range (0.003069, 0.003069);
+      fall_capacitance : 0.003058;
+      fall_capacitance_range (0.003058, 0.003058);
     }
   }
 }

@@ -74,44 +74,44 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.165, 1.207, 1.31, 1.509, 1.91, 2.56", \
-            "1.199, 1.242, 1.345, 1.545, 1.944, 2.594", \
-            "1.301, 1.343, 1.447, 1.647, 2.047, 2.696", \
-            "1.611, 1.654, 1.757, 1.958, 2.357, 3.007", \
-            "1.892, 1.935, 2.039, 2.239, 2.639, 3.288" \
+            "1.17, 1.213, 1.316, 1.517, 1.917, 2.566", \
+            "1.219, 1.262, 1.365, 1.566, 1.966, 2.615", \
+            "1.351, 1.394, 1.497, 1.697, 2.097, 2.746", \
+            "1.786, 1.828, 1.932, 2.132, 2.532, 3.181", \
+            "2.281, 2.324, 2.428, 2.629, 3.028, 3.678" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09383, 0.1226, 0.2125, 0.4438, 0.9825, 1.901", \
-            "0.09415, 0.1226, 0.2127, 0.4444, 0.9824, 1.901", \
-            "0.09409, 0.1229, 0.2131, 0.4443, 0.9828, 1.901", \
-            "0.09418, 0.1228, 0.2132, 0.4443, 0.9829, 1.901", \
-            "0.09416, 0.1228, 0.213, 0.4444, 0.9829, 1.901" \
+            "0.09383, 0.1227, 0.2125, 0.4441, 0.9829, 1.901", \
+            "0.09415, 0.1228, 0.2128, 0.4443, 0.9829, 1.901", \
+            "0.09416, 0.1227, 0.2129, 0.4443, 0.9828, 1.901", \
+            "0.09427, 0.123, 0.2133, 0.4445, 0.9825, 1.901", \
+            "0.09504, 0.1237, 0.2139, 0.4448, 0.9827, 1.901" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.06, 1.105, 1.215, 1.41, 1.768, 2.324", \
-            "1.093, 1.14, 1.25, 1.445, 1.802, 2.359", \
-            "1.192, 1.238, 1.348, 1.544, 1.9, 2.457", \
-            "1.447, 1.493, 1.603, 1.799, 2.156, 2.713", \
-            "1.643, 1.69, 1.799, 1.996, 2.352, 2.909" \
+            "1.063, 1.109, 1.219, 1.415, 1.773, 2.329", \
+            "1.106, 1.152, 1.262, 1.459, 1.815, 2.372", \
+            "1.225, 1.271, 1.381, 1.577, 1.934, 2.49", \
+            "1.589, 1.635, 1.745, 1.941, 2.298, 2.854", \
+            "1.95, 1.996, 2.106, 2.302, 2.659, 3.216" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1127, 0.141, 0.2222, 0.4093, 0.8267, 1.546", \
-            "0.1128, 0.1411, 0.2226, 0.4095, 0.8268, 1.546", \
+            "0.1127, 0.141, 0.2222, 0.4094, 0.8267, 1.546", \
             "0.1129, 0.1411, 0.2225, 0.4095, 0.8268, 1.546", \
-            "0.1128, 0.1412, 0.2226, 0.4097, 0.8268, 1.547", \
-            "0.113, 0.1413, 0.2227, 0.4096, 0.8269, 1.547" \
+            "0.1129, 0.1411, 0.2226, 0.4095, 0.8268, 1.546", \
+            "0.113, 0.1413, 0.2227, 0.4097, 0.8269, 1.546", \
+            "0.1137, 0.1419, 0.2233, 0.4102, 0.8269, 1.546" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01761, 0.01768, 0.01777, 0.01797, 0.01815, 0.01822", \
-            "0.01718, 0.01731, 0.01755, 0.01775, 0.01791, 0.01798", \
-            "0.01704, 0.01713, 0.01731, 0.0175, 0.01766, 0.01772", \
-            "0.0172, 0.0172, 0.01731, 0.01751, 0.01767, 0.01773", \
-            "0.01771, 0.01769, 0.01779, 0.01798, 0.01814, 0.0182" \
+            "0.01768, 0.01777, 0.01785, 0.01802, 0.01823, 0.01829", \
+            "0.01716, 0.01731, 0.01757, 0.01781, 0.01798, 0.01804", \
+            "0.01698, 0.01706, 0.01725, 0.01746, 0.01762, 0.01768", \
+            "0.01718, 0.01717, 0.01727, 0.01747, 0.01762, 0.01768", \
+            "0.01823, 0.0182, 0.0183, 0.01848, 0.01863, 0.01869" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02092, 0.02097, 0.02097, 0.02119, 0.02128, 0.02128", \
-            "0.02035, 0.02052, 0.02082, 0.0211, 0.02122, 0.02121", \
-            "0.0203, 0.02037, 0.0206, 0.02083, 0.02097, 0.02095", \
-            "0.0205, 0.02042, 0.02051, 0.02074, 0.02088, 0.02089", \
-            "0.02093, 0.02084, 0.02092, 0.02113, 0.02127, 0.0213" \
+            "0.02099, 0.02104, 0.02105, 0.0213, 0.02146, 0.02147", \
+            "0.02037, 0.02053, 0.02086, 0.02112, 0.02123, 0.02122", \
+            "0.02029, 0.02035, 0.02056, 0.02081, 0.02094, 0.02094", \
+            "0.02043, 0.02035, 0.02043, 0.02065, 0.02079, 0.0208", \
+            "0.02127, 0.02118, 0.02125, 0.02146, 0.0216, 0.02164" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002874;
-      rise_capacitance : 0.002874;
-      rise_capacitance_range (0.002874, 0.002874);
-      fall_capacitance : 0.002874;
-      fall_capacitance_range (0.002874, 0.002874);
+      capacitance : 0.002871;
+      rise_capacitance : 0.002871;
+      rise_capacitance_range (0.002871, 0.002871);
+      fall_capacitance : 0.002872;
+      fall_capacitance_range (0.002872, 0.002872);
     }
   }
 }

@@ -74,44 +74,44 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.7268, 0.7521, 0.8145, 0.9388, 1.193, 1.608", \
-            "0.7591, 0.7845, 0.8471, 0.9717, 1.225, 1.64", \
-            "0.8475, 0.8729, 0.9356, 1.061, 1.315, 1.729", \
-            "1.071, 1.096, 1.159, 1.284, 1.539, 1.953", \
-            "1.267, 1.292, 1.355, 1.48, 1.735, 2.149" \
+            "0.7312, 0.7565, 0.8191, 0.944, 1.199, 1.613", \
+            "0.7752, 0.8005, 0.8632, 0.9885, 1.243, 1.657", \
+            "0.8883, 0.9137, 0.9764, 1.102, 1.356, 1.77", \
+            "1.252, 1.278, 1.34, 1.465, 1.72, 2.134", \
+            "1.676, 1.702, 1.765, 1.89, 2.145, 2.559" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05494, 0.07261, 0.1295, 0.2799, 0.6306, 1.225", \
-            "0.05508, 0.07277, 0.1298, 0.2802, 0.6309, 1.225", \
-            "0.05511, 0.07281, 0.13, 0.2805, 0.6308, 1.225", \
-            "0.0552, 0.07284, 0.1299, 0.2806, 0.631, 1.226", \
-            "0.05536, 0.07304, 0.13, 0.2805, 0.6308, 1.226" \
+            "0.05494, 0.07266, 0.1296, 0.2799, 0.6308, 1.226", \
+            "0.05511, 0.07273, 0.1299, 0.2803, 0.631, 1.226", \
+            "0.05509, 0.07269, 0.1297, 0.2805, 0.631, 1.226", \
+            "0.0553, 0.07292, 0.1301, 0.2808, 0.6311, 1.225", \
+            "0.05643, 0.07406, 0.131, 0.2813, 0.6313, 1.225" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.6445, 0.6744, 0.7422, 0.8625, 1.079, 1.414", \
-            "0.6783, 0.7067, 0.7748, 0.8954, 1.111, 1.446", \
-            "0.7627, 0.791, 0.8591, 0.9801, 1.197, 1.531", \
-            "0.9408, 0.9691, 1.037, 1.158, 1.375, 1.709", \
-            "1.067, 1.095, 1.163, 1.284, 1.501, 1.835" \
+            "0.6476, 0.6774, 0.7453, 0.8664, 1.083, 1.418", \
+            "0.6895, 0.7179, 0.786, 0.9075, 1.124, 1.458", \
+            "0.793, 0.8212, 0.8892, 1.01, 1.227, 1.561", \
+            "1.082, 1.111, 1.179, 1.3, 1.516, 1.85", \
+            "1.331, 1.36, 1.428, 1.55, 1.766, 2.101" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0694, 0.08707, 0.1376, 0.2517, 0.5033, 0.9355", \
-            "0.06949, 0.08721, 0.1379, 0.252, 0.5033, 0.9354", \
-            "0.06948, 0.08714, 0.1378, 0.2524, 0.5032, 0.9355", \
-            "0.06956, 0.08723, 0.1379, 0.2522, 0.5033, 0.9356", \
-            "0.06969, 0.08739, 0.1379, 0.2525, 0.5032, 0.9355" \
+            "0.0694, 0.0871, 0.1376, 0.2517, 0.5032, 0.9355", \
+            "0.06946, 0.0872, 0.1378, 0.2523, 0.5034, 0.9355", \
+            "0.0695, 0.08713, 0.1378, 0.2525, 0.5032, 0.9354", \
+            "0.06975, 0.08742, 0.138, 0.2526, 0.5034, 0.9355", \
+            "0.071, 0.08863, 0.1392, 0.253, 0.5041, 0.9358" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02176, 0.02262, 0.02268, 0.02299, 0.02322, 0.02331", \
-            "0.02196, 0.02208, 0.02237, 0.02258, 0.02271, 0.02279", \
-            "0.02189, 0.02192, 0.02212, 0.02241, 0.02257, 0.02264", \
-            "0.02277, 0.0227, 0.0228, 0.02304, 0.02324, 0.02332", \
-            "0.02448, 0.02441, 0.0245, 0.02474, 0.02494, 0.02502" \
+            "0.02179, 0.02273, 0.02284, 0.02301, 0.02327, 0.02318", \
+            "0.02191, 0.02204, 0.02233, 0.02258, 0.02292, 0.023", \
+            "0.02179, 0.0218, 0.02198, 0.02223, 0.02248, 0.02256", \
+            "0.02339, 0.02332, 0.02341, 0.02364, 0.02384, 0.02392", \
+            "0.02759, 0.0275, 0.02758, 0.02778, 0.02796, 0.02805" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02559, 0.02678, 0.02678, 0.02707, 0.02716, 0.0271", \
-            "0.02615, 0.02619, 0.0265, 0.0268, 0.02685, 0.02684", \
-            "0.02618, 0.02608, 0.02626, 0.02659, 0.02669, 0.02667", \
-            "0.02705, 0.02682, 0.02687, 0.02714, 0.02729, 0.0273", \
-            "0.0287, 0.02846, 0.02851, 0.02877, 0.02894, 0.02898" \
+            "0.02565, 0.02686, 0.02685, 0.02714, 0.02733, 0.02728", \
+            "0.02614, 0.02619, 0.02649, 0.02684, 0.02704, 0.02696", \
+            "0.02613, 0.026, 0.02616, 0.02646, 0.02659, 0.02657", \
+            "0.02744, 0.02722, 0.02726, 0.02754, 0.02769, 0.02772", \
+            "0.03134, 0.0311, 0.03115, 0.03142, 0.0316, 0.03166" \
           );
         }
       }

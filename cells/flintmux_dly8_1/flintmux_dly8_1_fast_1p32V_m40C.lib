@@ -74,44 +74,44 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.663, 0.6757, 0.709, 0.7825, 0.9411, 1.206", \
-            "0.6924, 0.7052, 0.7387, 0.813, 0.9734, 1.235", \
-            "0.7551, 0.7679, 0.8014, 0.8758, 1.037, 1.299", \
-            "0.8934, 0.9061, 0.9397, 1.014, 1.175, 1.437", \
-            "1.017, 1.03, 1.064, 1.138, 1.298, 1.56" \
+            "0.6668, 0.6796, 0.7129, 0.7866, 0.9457, 1.211", \
+            "0.7043, 0.7171, 0.7506, 0.825, 0.9865, 1.249", \
+            "0.7943, 0.807, 0.8405, 0.9146, 1.075, 1.337", \
+            "1.081, 1.093, 1.127, 1.201, 1.361, 1.623", \
+            "1.394, 1.407, 1.44, 1.514, 1.674, 1.936" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0248, 0.03471, 0.06983, 0.1682, 0.3965, 0.7804", \
-            "0.02483, 0.03481, 0.07003, 0.1684, 0.3968, 0.7803", \
-            "0.02481, 0.03478, 0.07002, 0.1684, 0.397, 0.7804", \
-            "0.02483, 0.03479, 0.07013, 0.1685, 0.3968, 0.7804", \
-            "0.02485, 0.03474, 0.07014, 0.1685, 0.3966, 0.7803" \
+            "0.02479, 0.0347, 0.06984, 0.1682, 0.3966, 0.7802", \
+            "0.02482, 0.03481, 0.07008, 0.1684, 0.397, 0.7804", \
+            "0.02484, 0.03479, 0.07009, 0.1683, 0.3968, 0.7804", \
+            "0.02479, 0.0348, 0.06996, 0.1685, 0.397, 0.7804", \
+            "0.02485, 0.03477, 0.07013, 0.1685, 0.3968, 0.7803" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.6527, 0.6669, 0.7023, 0.7705, 0.9059, 1.129", \
-            "0.6812, 0.6954, 0.731, 0.7999, 0.9369, 1.157", \
-            "0.7319, 0.7462, 0.7818, 0.8508, 0.9891, 1.209", \
-            "0.8144, 0.8287, 0.8643, 0.9332, 1.071, 1.291", \
-            "0.8593, 0.8736, 0.9092, 0.9781, 1.116, 1.336" \
+            "0.6555, 0.6698, 0.7052, 0.7737, 0.9097, 1.133", \
+            "0.6898, 0.704, 0.7396, 0.8086, 0.9471, 1.167", \
+            "0.762, 0.7762, 0.8118, 0.8805, 1.018, 1.238", \
+            "0.9016, 0.9159, 0.9515, 1.02, 1.157, 1.377", \
+            "0.8905, 0.9048, 0.9404, 1.009, 1.147, 1.366" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03049, 0.04033, 0.07063, 0.1468, 0.3239, 0.627", \
-            "0.03052, 0.04039, 0.07082, 0.147, 0.3239, 0.6267", \
-            "0.03052, 0.04037, 0.0707, 0.1468, 0.3243, 0.6269", \
-            "0.03052, 0.04036, 0.0708, 0.1469, 0.3241, 0.6268", \
-            "0.03051, 0.04037, 0.07073, 0.1471, 0.3244, 0.6269" \
+            "0.03048, 0.04033, 0.07063, 0.1467, 0.3238, 0.627", \
+            "0.0305, 0.04039, 0.07081, 0.147, 0.3244, 0.6269", \
+            "0.0305, 0.04037, 0.07083, 0.1472, 0.3242, 0.6269", \
+            "0.03052, 0.04037, 0.07083, 0.1468, 0.3241, 0.6268", \
+            "0.03051, 0.04037, 0.07071, 0.1468, 0.324, 0.6268" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05225, 0.05223, 0.05245, 0.05276, 0.053, 0.05317", \
-            "0.05185, 0.05184, 0.05207, 0.05241, 0.0526, 0.05264", \
-            "0.05233, 0.05232, 0.05255, 0.05289, 0.05331, 0.05336", \
-            "0.0569, 0.05688, 0.05712, 0.05748, 0.05765, 0.05769", \
-            "0.06409, 0.06407, 0.06431, 0.06467, 0.06491, 0.06494" \
+            "0.05228, 0.05227, 0.0525, 0.05288, 0.053, 0.05285", \
+            "0.05176, 0.05175, 0.05199, 0.05234, 0.05285, 0.05289", \
+            "0.05261, 0.0526, 0.05284, 0.05316, 0.05331, 0.05335", \
+            "0.0627, 0.06268, 0.0629, 0.06324, 0.06361, 0.06363", \
+            "0.07875, 0.07873, 0.07894, 0.07929, 0.07936, 0.07938" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05757, 0.05738, 0.05757, 0.05791, 0.05804, 0.05767", \
-            "0.05718, 0.057, 0.0572, 0.05757, 0.05774, 0.05776", \
-            "0.05763, 0.05745, 0.05766, 0.05798, 0.05828, 0.05824", \
-            "0.06215, 0.06197, 0.06217, 0.06253, 0.06274, 0.06282", \
-            "0.06935, 0.06917, 0.06938, 0.06971, 0.07005, 0.07009" \
+            "0.05761, 0.05742, 0.05763, 0.05795, 0.05806, 0.05817", \
+            "0.05711, 0.05693, 0.05716, 0.05749, 0.05801, 0.05795", \
+            "0.05775, 0.05757, 0.05777, 0.05815, 0.05841, 0.05832", \
+            "0.06744, 0.06726, 0.06749, 0.06788, 0.06816, 0.06811", \
+            "0.08347, 0.0833, 0.08355, 0.08397, 0.08421, 0.08425" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00307;
-      rise_capacitance : 0.003069;
-      rise_capacitance_range (0.003069, 0.003069);
-      fall_capacitance : 0.00307;
-      fall_capacitance_range (0.00307, 0.00307);
+      capacitance : 0.003072;
+      rise_capacitance : 0.003073;
+      rise_capacitance_range (0.003073, 0.003073);
+      fall_capacitance : 0.003072;
+      fall_capacitance_range (0.003072, 0.003072);
     }
   }
 }

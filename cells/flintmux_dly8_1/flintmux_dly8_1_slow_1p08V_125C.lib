@@ -74,44 +74,44 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.598, 1.63, 1.713, 1.894, 2.285, 2.933", \
-            "1.631, 1.664, 1.747, 1.929, 2.319, 2.966", \
-            "1.733, 1.766, 1.849, 2.031, 2.421, 3.069", \
-            "2.011, 2.044, 2.127, 2.31, 2.7, 3.347", \
-            "2.256, 2.288, 2.372, 2.554, 2.944, 3.592" \
+            "1.603, 1.636, 1.718, 1.9, 2.292, 2.939", \
+            "1.652, 1.684, 1.768, 1.951, 2.341, 2.988", \
+            "1.782, 1.814, 1.898, 2.08, 2.47, 3.117", \
+            "2.197, 2.229, 2.313, 2.495, 2.885, 3.532", \
+            "2.655, 2.687, 2.771, 2.953, 3.343, 3.99" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06281, 0.08715, 0.1724, 0.409, 0.9598, 1.885", \
-            "0.06302, 0.08724, 0.1729, 0.4094, 0.9598, 1.885", \
-            "0.06299, 0.08737, 0.1729, 0.4095, 0.9597, 1.885", \
-            "0.06306, 0.08721, 0.1729, 0.4092, 0.9598, 1.885", \
-            "0.06302, 0.08732, 0.1729, 0.4095, 0.9597, 1.885" \
+            "0.06281, 0.08714, 0.1726, 0.409, 0.9598, 1.885", \
+            "0.063, 0.08724, 0.1729, 0.4095, 0.9597, 1.885", \
+            "0.06306, 0.08736, 0.1729, 0.4095, 0.9597, 1.885", \
+            "0.06304, 0.08731, 0.1729, 0.4094, 0.9598, 1.885", \
+            "0.06303, 0.08715, 0.1729, 0.4092, 0.9598, 1.885" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.579, 1.613, 1.696, 1.86, 2.196, 2.747", \
-            "1.613, 1.647, 1.73, 1.895, 2.23, 2.781", \
-            "1.707, 1.741, 1.825, 1.99, 2.325, 2.876", \
-            "1.92, 1.954, 2.038, 2.203, 2.538, 3.089", \
-            "2.073, 2.107, 2.191, 2.357, 2.692, 3.242" \
+            "1.583, 1.617, 1.7, 1.865, 2.202, 2.752", \
+            "1.625, 1.659, 1.743, 1.909, 2.244, 2.795", \
+            "1.74, 1.774, 1.858, 2.023, 2.358, 2.908", \
+            "2.069, 2.103, 2.187, 2.352, 2.687, 3.238", \
+            "2.36, 2.394, 2.478, 2.643, 2.978, 3.529" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07138, 0.09379, 0.1649, 0.349, 0.781, 1.516", \
-            "0.0715, 0.094, 0.1653, 0.3493, 0.781, 1.516", \
-            "0.07148, 0.09391, 0.1652, 0.3493, 0.7809, 1.516", \
-            "0.07151, 0.09389, 0.1651, 0.3491, 0.7809, 1.516", \
-            "0.07151, 0.09393, 0.1653, 0.3494, 0.781, 1.516" \
+            "0.07138, 0.0938, 0.1649, 0.349, 0.781, 1.516", \
+            "0.07149, 0.09397, 0.1653, 0.3492, 0.7809, 1.516", \
+            "0.07148, 0.09399, 0.1653, 0.3492, 0.781, 1.516", \
+            "0.07148, 0.09389, 0.1653, 0.3493, 0.781, 1.516", \
+            "0.07147, 0.09389, 0.1653, 0.3494, 0.7809, 1.516" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03254, 0.03262, 0.03281, 0.03305, 0.03321, 0.03318", \
-            "0.03232, 0.0324, 0.03259, 0.03278, 0.03288, 0.03289", \
-            "0.03208, 0.03215, 0.03235, 0.03256, 0.03266, 0.03268", \
-            "0.03221, 0.03228, 0.03248, 0.0327, 0.0328, 0.03282", \
-            "0.0328, 0.03287, 0.03307, 0.03329, 0.03338, 0.0334" \
+            "0.03261, 0.03273, 0.03296, 0.0331, 0.03323, 0.03325", \
+            "0.0323, 0.03238, 0.03259, 0.03286, 0.03296, 0.03298", \
+            "0.03202, 0.03209, 0.03229, 0.03253, 0.03263, 0.03264", \
+            "0.0323, 0.03237, 0.03257, 0.03279, 0.03289, 0.0329", \
+            "0.03371, 0.03378, 0.03397, 0.03419, 0.03429, 0.03431" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03582, 0.03591, 0.03613, 0.03629, 0.03634, 0.03632", \
-            "0.03564, 0.0357, 0.03592, 0.0361, 0.03615, 0.03613", \
-            "0.03538, 0.03544, 0.03567, 0.03588, 0.03595, 0.03592", \
-            "0.03543, 0.03548, 0.03571, 0.03593, 0.036, 0.036", \
-            "0.03597, 0.03603, 0.03626, 0.03648, 0.03655, 0.03656" \
+            "0.0359, 0.03597, 0.03618, 0.03636, 0.03649, 0.03644", \
+            "0.03563, 0.0357, 0.03593, 0.03617, 0.03624, 0.03621", \
+            "0.03533, 0.03539, 0.03562, 0.03585, 0.03591, 0.03589", \
+            "0.03545, 0.0355, 0.03573, 0.03595, 0.03603, 0.03602", \
+            "0.03674, 0.0368, 0.03703, 0.03726, 0.03733, 0.03735" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002877;
-      rise_capacitance : 0.002877;
-      rise_capacitance_range (0.002877, 0.002877);
-      fall_capacitance : 0.002877;
-      fall_capacitance_range (0.002877, 0.002877);
+      capacitance : 0.002874;
+      rise_capacitance : 0.002874;
+      rise_capacitance_range (0.002874, 0.002874);
+      fall_capacitance : 0.002875;
+      fall_capacitance_range (0.002875, 0.002875);
     }
   }
 }

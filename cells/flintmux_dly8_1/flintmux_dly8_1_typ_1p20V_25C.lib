@@ -74,44 +74,44 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.9878, 1.007, 1.059, 1.174, 1.422, 1.838", \
-            "1.02, 1.04, 1.092, 1.207, 1.457, 1.87", \
-            "1.105, 1.125, 1.176, 1.292, 1.543, 1.956", \
-            "1.299, 1.319, 1.371, 1.487, 1.737, 2.15", \
-            "1.468, 1.487, 1.539, 1.655, 1.905, 2.318" \
+            "0.9925, 1.012, 1.064, 1.179, 1.429, 1.843", \
+            "1.037, 1.056, 1.108, 1.224, 1.475, 1.887", \
+            "1.147, 1.167, 1.219, 1.334, 1.584, 1.997", \
+            "1.492, 1.511, 1.563, 1.679, 1.929, 2.341", \
+            "1.872, 1.892, 1.944, 2.059, 2.309, 2.722" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03753, 0.05276, 0.1078, 0.2617, 0.6186, 1.217", \
-            "0.03763, 0.05282, 0.1081, 0.262, 0.6187, 1.217", \
-            "0.03755, 0.05294, 0.1081, 0.2618, 0.6188, 1.217", \
-            "0.03758, 0.05287, 0.1081, 0.2619, 0.6186, 1.217", \
-            "0.03758, 0.05277, 0.1081, 0.262, 0.6187, 1.217" \
+            "0.03753, 0.0528, 0.1078, 0.2617, 0.6186, 1.217", \
+            "0.03762, 0.05291, 0.108, 0.262, 0.6187, 1.217", \
+            "0.03754, 0.05294, 0.108, 0.2619, 0.6186, 1.217", \
+            "0.03766, 0.05294, 0.108, 0.2618, 0.6188, 1.217", \
+            "0.03766, 0.05289, 0.1081, 0.2621, 0.6187, 1.217" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.9762, 0.9975, 1.049, 1.15, 1.351, 1.682", \
-            "1.008, 1.03, 1.082, 1.183, 1.385, 1.714", \
-            "1.083, 1.105, 1.157, 1.258, 1.461, 1.79", \
-            "1.223, 1.245, 1.297, 1.398, 1.601, 1.93", \
-            "1.315, 1.336, 1.388, 1.49, 1.692, 2.022" \
+            "0.9791, 1, 1.052, 1.153, 1.356, 1.687", \
+            "1.019, 1.04, 1.092, 1.194, 1.397, 1.726", \
+            "1.114, 1.135, 1.188, 1.289, 1.491, 1.82", \
+            "1.359, 1.381, 1.433, 1.534, 1.736, 2.066", \
+            "1.502, 1.523, 1.575, 1.677, 1.879, 2.208" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04455, 0.05864, 0.1022, 0.2133, 0.4727, 0.9151", \
-            "0.04462, 0.0587, 0.1026, 0.2138, 0.4729, 0.9152", \
-            "0.04457, 0.05868, 0.1026, 0.2137, 0.4729, 0.9153", \
-            "0.04461, 0.05866, 0.1025, 0.2135, 0.4728, 0.9153", \
-            "0.04457, 0.05875, 0.1025, 0.2138, 0.4727, 0.9152" \
+            "0.04455, 0.05864, 0.1023, 0.2132, 0.4726, 0.9152", \
+            "0.0446, 0.05872, 0.1023, 0.2138, 0.4727, 0.9153", \
+            "0.04458, 0.05865, 0.1026, 0.2138, 0.4729, 0.9153", \
+            "0.04459, 0.05865, 0.1023, 0.2133, 0.4728, 0.9153", \
+            "0.0446, 0.05866, 0.1025, 0.2135, 0.4729, 0.9153" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04002, 0.0414, 0.04163, 0.04193, 0.04209, 0.04213", \
-            "0.04097, 0.04104, 0.04129, 0.04149, 0.04169, 0.0417", \
-            "0.04078, 0.04086, 0.04111, 0.04137, 0.04164, 0.04166", \
-            "0.04174, 0.04181, 0.04206, 0.04237, 0.04257, 0.04258", \
-            "0.04367, 0.04374, 0.04399, 0.0443, 0.04444, 0.04447" \
+            "0.04002, 0.04147, 0.04173, 0.042, 0.04221, 0.04209", \
+            "0.04091, 0.04099, 0.04125, 0.04158, 0.04172, 0.04175", \
+            "0.04069, 0.04077, 0.04101, 0.04133, 0.04147, 0.04149", \
+            "0.04287, 0.04294, 0.04319, 0.04347, 0.04361, 0.04364", \
+            "0.0477, 0.04777, 0.04801, 0.04829, 0.04844, 0.04846" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04241, 0.04552, 0.04582, 0.04607, 0.0461, 0.04591", \
-            "0.04516, 0.0452, 0.04548, 0.04569, 0.04593, 0.04584", \
-            "0.04495, 0.04499, 0.04527, 0.04558, 0.0457, 0.04571", \
-            "0.04584, 0.04587, 0.04615, 0.04645, 0.04654, 0.04658", \
-            "0.04775, 0.04778, 0.04806, 0.04836, 0.04847, 0.04851" \
+            "0.04244, 0.0456, 0.04586, 0.04611, 0.04626, 0.04621", \
+            "0.04513, 0.04517, 0.04546, 0.04576, 0.04579, 0.04576", \
+            "0.04485, 0.04488, 0.04517, 0.04546, 0.04565, 0.04555", \
+            "0.04674, 0.04678, 0.04706, 0.04737, 0.04747, 0.04751", \
+            "0.05156, 0.0516, 0.05189, 0.05221, 0.05232, 0.05235" \
           );
         }
       }
@@ -144,11 +144,11 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00297;
-      rise_capacitance : 0.00297;
-      rise_capacitance_range (0.00297, 0.00297);
-      fall_capacitance : 0.00297;
-      fall_capacitance_range (0.00297, 0.00297);
+      capacitance : 0.002973;
+      rise_capacitance : 0.002969;
+      rise_capacitance_range (0.002969, 0.002969);
+      fall_capacitance : 0.002976;
+      fall_capacitance_range (0.002976, 0.002976);
     }
   }
 }

@@ -98,44 +98,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05331, 0.06169, 0.08893, 0.1591, 0.3162, 0.5784", \
-            "0.08448, 0.093, 0.1202, 0.1904, 0.3461, 0.6079", \
-            "0.1356, 0.147, 0.1758, 0.2462, 0.404, 0.6659", \
-            "0.2209, 0.2391, 0.2801, 0.3543, 0.5126, 0.7745", \
-            "0.2831, 0.3055, 0.3581, 0.4429, 0.6061, 0.8709" \
+            "0.06436, 0.07297, 0.1004, 0.1705, 0.3278, 0.5902", \
+            "0.1075, 0.1181, 0.1465, 0.217, 0.3749, 0.6366", \
+            "0.175, 0.191, 0.2276, 0.3003, 0.4579, 0.7197", \
+            "0.3263, 0.3527, 0.4179, 0.5232, 0.6977, 0.9661", \
+            "0.4621, 0.496, 0.5838, 0.7302, 0.9441, 1.235" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01184, 0.02105, 0.05855, 0.1608, 0.3914, 0.7756", \
-            "0.01307, 0.02182, 0.05871, 0.1608, 0.3915, 0.7757", \
-            "0.02155, 0.02923, 0.06152, 0.1618, 0.392, 0.7757", \
-            "0.04066, 0.05178, 0.08063, 0.1691, 0.3948, 0.7771", \
-            "0.05675, 0.07056, 0.1045, 0.1861, 0.4053, 0.7837" \
+            "0.01283, 0.02173, 0.0588, 0.1609, 0.3913, 0.7756", \
+            "0.01874, 0.02675, 0.0607, 0.1616, 0.3919, 0.7757", \
+            "0.03268, 0.04297, 0.07282, 0.1659, 0.393, 0.7763", \
+            "0.07025, 0.08712, 0.1308, 0.2157, 0.422, 0.7905", \
+            "0.1081, 0.13, 0.1892, 0.292, 0.488, 0.8381" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05551, 0.06333, 0.08679, 0.1457, 0.2771, 0.4967", \
-            "0.08396, 0.09199, 0.1156, 0.1745, 0.3053, 0.5246", \
-            "0.1293, 0.1397, 0.1656, 0.2254, 0.3578, 0.5768", \
-            "0.1967, 0.2132, 0.2498, 0.3145, 0.4479, 0.6674", \
-            "0.2355, 0.256, 0.3033, 0.3786, 0.5178, 0.741" \
+            "0.06617, 0.07423, 0.09799, 0.1569, 0.2888, 0.509", \
+            "0.109, 0.1188, 0.1441, 0.2038, 0.3363, 0.5555", \
+            "0.1692, 0.1839, 0.2171, 0.2801, 0.4125, 0.6319", \
+            "0.2778, 0.3027, 0.3628, 0.4586, 0.6118, 0.8403", \
+            "0.2997, 0.3322, 0.4145, 0.5487, 0.7429, 0.998" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01083, 0.01836, 0.04769, 0.1285, 0.3116, 0.6169", \
-            "0.01192, 0.01917, 0.04799, 0.1288, 0.312, 0.6169", \
-            "0.01941, 0.02605, 0.05175, 0.1304, 0.3124, 0.6167", \
-            "0.03778, 0.04677, 0.0703, 0.1392, 0.3167, 0.6196", \
-            "0.05384, 0.06504, 0.09259, 0.1572, 0.3292, 0.6277" \
+            "0.01166, 0.01903, 0.04805, 0.1286, 0.3116, 0.6169", \
+            "0.01693, 0.02385, 0.05079, 0.1301, 0.3123, 0.6169", \
+            "0.03067, 0.03915, 0.06349, 0.1358, 0.3149, 0.6183", \
+            "0.06891, 0.08327, 0.1193, 0.1886, 0.3503, 0.638", \
+            "0.1075, 0.1269, 0.1767, 0.262, 0.4206, 0.6957" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05614, 0.06452, 0.09178, 0.1619, 0.319, 0.5813", \
-            "0.08617, 0.09466, 0.1219, 0.1919, 0.3473, 0.6092", \
-            "0.1371, 0.1485, 0.1772, 0.2477, 0.4057, 0.6675", \
-            "0.222, 0.2402, 0.2812, 0.3554, 0.5138, 0.7758", \
-            "0.284, 0.3064, 0.359, 0.4438, 0.607, 0.8719" \
+            "0.06723, 0.07585, 0.1033, 0.1735, 0.3308, 0.5927", \
+            "0.1103, 0.1211, 0.1497, 0.2202, 0.3779, 0.6396", \
+            "0.1808, 0.1974, 0.2355, 0.309, 0.4664, 0.7283", \
+            "0.3462, 0.3739, 0.4429, 0.5547, 0.7335, 1.003", \
+            "0.4925, 0.5283, 0.6213, 0.7776, 1.003, 1.299" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01176, 0.02105, 0.05855, 0.1608, 0.3914, 0.7756", \
-            "0.01294, 0.02174, 0.05871, 0.161, 0.3914, 0.7757", \
-            "0.02145, 0.02915, 0.06147, 0.1619, 0.392, 0.7756", \
-            "0.04065, 0.05178, 0.08062, 0.1692, 0.3949, 0.7772", \
-            "0.05678, 0.07053, 0.1045, 0.1861, 0.4054, 0.7838" \
+            "0.01287, 0.0218, 0.05885, 0.1609, 0.3913, 0.7756", \
+            "0.01911, 0.02722, 0.06099, 0.1618, 0.3919, 0.7757", \
+            "0.0341, 0.04482, 0.075, 0.1669, 0.3934, 0.7765", \
+            "0.07462, 0.09248, 0.1389, 0.2254, 0.4276, 0.7929", \
+            "0.1149, 0.1383, 0.2017, 0.3105, 0.5054, 0.8483" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05273, 0.06055, 0.084, 0.1428, 0.2742, 0.4938", \
-            "0.08287, 0.09094, 0.1146, 0.1736, 0.3046, 0.5239", \
-            "0.1287, 0.1391, 0.1651, 0.2249, 0.3575, 0.5765", \
-            "0.1967, 0.2132, 0.2498, 0.3145, 0.4481, 0.6676", \
-            "0.2357, 0.2562, 0.3035, 0.3788, 0.518, 0.7413" \
+            "0.06343, 0.07152, 0.09531, 0.1542, 0.286, 0.5058", \
+            "0.1084, 0.1183, 0.1438, 0.2037, 0.3361, 0.5553", \
+            "0.1735, 0.1886, 0.2231, 0.287, 0.4195, 0.639", \
+            "0.2897, 0.3159, 0.3798, 0.4815, 0.6398, 0.8695", \
+            "0.2949, 0.3291, 0.4162, 0.5592, 0.764, 1.025" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01077, 0.01832, 0.04767, 0.1286, 0.3116, 0.6169", \
-            "0.01202, 0.01925, 0.04795, 0.1288, 0.312, 0.6169", \
-            "0.01944, 0.0261, 0.05183, 0.1307, 0.3125, 0.6167", \
-            "0.03777, 0.04676, 0.07029, 0.1394, 0.3169, 0.6199", \
-            "0.05383, 0.06507, 0.09256, 0.1571, 0.3293, 0.628" \
+            "0.01164, 0.01906, 0.0481, 0.1286, 0.3116, 0.6169", \
+            "0.01732, 0.02428, 0.05115, 0.1304, 0.3125, 0.6169", \
+            "0.03209, 0.04092, 0.0656, 0.137, 0.3155, 0.6186", \
+            "0.07333, 0.08862, 0.127, 0.1978, 0.3572, 0.641", \
+            "0.1144, 0.1353, 0.1888, 0.2791, 0.4378, 0.7071" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0774, 0.08576, 0.113, 0.1832, 0.3406, 0.603", \
-            "0.1076, 0.116, 0.1434, 0.2145, 0.3722, 0.6342", \
-            "0.153, 0.1614, 0.1888, 0.2597, 0.4204, 0.6822", \
-            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991, 0.7608", \
-            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538, 0.8158" \
+            "0.08092, 0.08928, 0.1165, 0.1868, 0.3451, 0.6103", \
+            "0.1122, 0.1206, 0.148, 0.219, 0.3817, 0.6435", \
+            "0.1664, 0.1749, 0.2022, 0.2729, 0.4319, 0.6936", \
+            "0.278, 0.2865, 0.3138, 0.3842, 0.5406, 0.8025", \
+            "0.3441, 0.3526, 0.3799, 0.4504, 0.6092, 0.871" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913, 0.7755", \
-            "0.01177, 0.0211, 0.0586, 0.1609, 0.3917, 0.7757", \
-            "0.01185, 0.02115, 0.05862, 0.161, 0.3914, 0.7757", \
-            "0.01245, 0.02152, 0.05873, 0.161, 0.3917, 0.7757", \
-            "0.01324, 0.02204, 0.05885, 0.161, 0.3917, 0.7757" \
+            "0.01185, 0.02106, 0.05855, 0.1608, 0.3913, 0.7756", \
+            "0.01174, 0.02109, 0.05858, 0.1609, 0.3915, 0.7757", \
+            "0.01187, 0.02115, 0.05862, 0.1608, 0.3914, 0.7755", \
+            "0.01233, 0.02144, 0.05869, 0.1609, 0.3916, 0.7757", \
+            "0.0127, 0.02167, 0.05876, 0.161, 0.3915, 0.7757" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032, 0.5241", \
-            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336, 0.5528", \
-            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797, 0.599", \
-            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517, 0.6712", \
-            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017, 0.7209" \
+            "0.08351, 0.09132, 0.1148, 0.1738, 0.3068, 0.5289", \
+            "0.1138, 0.1217, 0.1453, 0.2049, 0.3393, 0.5585", \
+            "0.1664, 0.1743, 0.1978, 0.2571, 0.3892, 0.6084", \
+            "0.2687, 0.2766, 0.3003, 0.3594, 0.4916, 0.7108", \
+            "0.3072, 0.3152, 0.3388, 0.3979, 0.53, 0.749" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116, 0.6168", \
-            "0.01079, 0.01842, 0.04773, 0.1287, 0.312, 0.6169", \
-            "0.01088, 0.01848, 0.04781, 0.1287, 0.312, 0.6169", \
-            "0.01141, 0.01887, 0.04797, 0.1288, 0.3121, 0.6169", \
-            "0.01213, 0.01945, 0.04813, 0.1287, 0.3121, 0.6169" \
+            "0.01083, 0.01837, 0.04769, 0.1286, 0.3116, 0.6167", \
+            "0.01079, 0.01842, 0.04771, 0.1288, 0.3119, 0.6168", \
+            "0.01089, 0.01847, 0.04776, 0.1287, 0.3119, 0.6167", \
+            "0.01125, 0.01875, 0.04791, 0.1288, 0.3121, 0.6167", \
+            "0.01154, 0.01896, 0.04795, 0.1286, 0.3119, 0.6168" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06133, 0.0697, 0.09694, 0.1671, 0.3238, 0.5867", \
-            "0.08833, 0.09675, 0.124, 0.1943, 0.3506, 0.6125", \
-            "0.1284, 0.1371, 0.1646, 0.2352, 0.3936, 0.6554", \
-            "0.1977, 0.2079, 0.236, 0.3066, 0.4647, 0.7266", \
-            "0.2451, 0.257, 0.2865, 0.3571, 0.5152, 0.777" \
+            "0.06563, 0.074, 0.1012, 0.1714, 0.3293, 0.5948", \
+            "0.1041, 0.1127, 0.14, 0.2107, 0.3701, 0.6319", \
+            "0.1835, 0.1934, 0.2213, 0.2918, 0.4483, 0.71", \
+            "0.3333, 0.348, 0.3816, 0.4526, 0.6106, 0.8719", \
+            "0.3886, 0.4069, 0.4485, 0.5234, 0.6814, 0.9432" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01173, 0.02099, 0.05854, 0.1608, 0.3913, 0.7757", \
-            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917, 0.7757", \
-            "0.01336, 0.02216, 0.05892, 0.161, 0.3913, 0.7756", \
-            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918, 0.7757", \
-            "0.02208, 0.03018, 0.06224, 0.162, 0.3918, 0.7758" \
+            "0.01174, 0.02104, 0.05854, 0.1608, 0.3913, 0.7756", \
+            "0.01274, 0.02173, 0.0588, 0.161, 0.3915, 0.7757", \
+            "0.01715, 0.02512, 0.06, 0.1612, 0.3916, 0.7756", \
+            "0.02934, 0.03862, 0.06799, 0.1634, 0.3924, 0.776", \
+            "0.03989, 0.05127, 0.08105, 0.1693, 0.394, 0.7766" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05774, 0.06558, 0.08901, 0.1478, 0.2794, 0.4985", \
-            "0.0844, 0.09227, 0.1158, 0.1751, 0.306, 0.5253", \
-            "0.1251, 0.1333, 0.1572, 0.2165, 0.3499, 0.5692", \
-            "0.1988, 0.2082, 0.2334, 0.2931, 0.4255, 0.6447", \
-            "0.2519, 0.2628, 0.2894, 0.3495, 0.4819, 0.7009" \
+            "0.06302, 0.07086, 0.0943, 0.1532, 0.2855, 0.5073", \
+            "0.1025, 0.1106, 0.1343, 0.1932, 0.3274, 0.5466", \
+            "0.1819, 0.1911, 0.2161, 0.2753, 0.4064, 0.6256", \
+            "0.3519, 0.3653, 0.3957, 0.4567, 0.5889, 0.8081", \
+            "0.4465, 0.4632, 0.5008, 0.5664, 0.6995, 0.9189" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01073, 0.01829, 0.04766, 0.1285, 0.3116, 0.6169", \
-            "0.0109, 0.01849, 0.04781, 0.1287, 0.3119, 0.6167", \
-            "0.01211, 0.01947, 0.04824, 0.1288, 0.312, 0.6168", \
-            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123, 0.6169", \
-            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127, 0.617" \
+            "0.01081, 0.01834, 0.04767, 0.1285, 0.3116, 0.6169", \
+            "0.01168, 0.0191, 0.04803, 0.1287, 0.312, 0.6167", \
+            "0.01578, 0.02264, 0.05008, 0.1293, 0.3121, 0.6169", \
+            "0.02729, 0.03499, 0.0588, 0.133, 0.3137, 0.6175", \
+            "0.03754, 0.04686, 0.07122, 0.1399, 0.3162, 0.6188" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0774, 0.08576, 0.113, 0.1832, 0.3406, 0.603", \
-            "0.1076, 0.116, 0.1434, 0.2145, 0.3722, 0.6342", \
-            "0.153, 0.1614, 0.1888, 0.2597, 0.4204, 0.6822", \
-            "0.2329, 0.2414, 0.2687, 0.3394, 0.4991, 0.7608", \
-            "0.2898, 0.2985, 0.3259, 0.3965, 0.5538, 0.8158" \
+            "0.08092, 0.08928, 0.1165, 0.1868, 0.3451, 0.6103", \
+            "0.1122, 0.1206, 0.148, 0.219, 0.3817, 0.6435", \
+            "0.1835, 0.1934, 0.2213, 0.2918, 0.4483, 0.71", \
+            "0.3333, 0.348, 0.3816, 0.4526, 0.6106, 0.8719", \
+            "0.3886, 0.4069, 0.4485, 0.5234, 0.6814, 0.9432" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01185, 0.02107, 0.05855, 0.1608, 0.3913, 0.7757", \
-            "0.01194, 0.02118, 0.05862, 0.1609, 0.3917, 0.7757", \
-            "0.01336, 0.02216, 0.05892, 0.161, 0.3914, 0.7757", \
-            "0.01785, 0.02582, 0.0603, 0.1614, 0.3918, 0.7757", \
-            "0.02208, 0.03018, 0.06224, 0.162, 0.3918, 0.7758" \
+            "0.01185, 0.02106, 0.05855, 0.1608, 0.3913, 0.7756", \
+            "0.01274, 0.02173, 0.0588, 0.161, 0.3915, 0.7757", \
+            "0.01715, 0.02512, 0.06, 0.1612, 0.3916, 0.7756", \
+            "0.02934, 0.03862, 0.06799, 0.1634, 0.3924, 0.776", \
+            "0.03989, 0.05127, 0.08105, 0.1693, 0.394, 0.7766" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08101, 0.08882, 0.1123, 0.1711, 0.3032, 0.5241", \
-            "0.1106, 0.1185, 0.1421, 0.2014, 0.3336, 0.5528", \
-            "0.1547, 0.1625, 0.1861, 0.2457, 0.3797, 0.599", \
-            "0.2279, 0.2359, 0.2596, 0.3189, 0.4517, 0.6712", \
-            "0.2774, 0.2855, 0.3094, 0.3687, 0.5017, 0.7209" \
+            "0.08351, 0.09132, 0.1148, 0.1738, 0.3068, 0.5289", \
+            "0.1138, 0.1217, 0.1453, 0.2049, 0.3393, 0.5585", \
+            "0.1819, 0.1911, 0.2161, 0.2753, 0.4064, 0.6256", \
+            "0.3519, 0.3653, 0.3957, 0.4567, 0.5889, 0.8081", \
+            "0.4465, 0.4632, 0.5008, 0.5664, 0.6995, 0.9189" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01081, 0.01837, 0.04769, 0.1285, 0.3116, 0.6169", \
-            "0.0109, 0.01849, 0.04781, 0.1287, 0.312, 0.6169", \
-            "0.01211, 0.01947, 0.04824, 0.1288, 0.312, 0.6169", \
-            "0.01628, 0.02315, 0.05036, 0.1295, 0.3123, 0.6169", \
-            "0.02035, 0.02726, 0.05275, 0.1307, 0.3127, 0.617" \
+            "0.01083, 0.01837, 0.04769, 0.1286, 0.3116, 0.6169", \
+            "0.01168, 0.0191, 0.04803, 0.1288, 0.312, 0.6168", \
+            "0.01578, 0.02264, 0.05008, 0.1293, 0.3121, 0.6169", \
+            "0.02729, 0.03499, 0.0588, 0.133, 0.3137, 0.6175", \
+            "0.03754, 0.04686, 0.07122, 0.1399, 0.3162, 0.6188" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0002078, 0.00003437, 0.0003589, 0.0005367, 0.0005078, 0.0006653", \
-            "0.00001605, 0.000156, 0.000439, 0.0007856, 0.0007455, 0.0007782", \
-            "0.002673, 0.002639, 0.002751, 0.002963, 0.002894, 0.00296", \
-            "0.01509, 0.01465, 0.01432, 0.01429, 0.01444, 0.01453", \
-            "0.03204, 0.03124, 0.03044, 0.03007, 0.03, 0.03003" \
+            "-0.000232, -0.00003769, 0.0002927, 0.0004928, 0.0004926, 0.0006666", \
+            "0.001294, 0.001036, 0.0009094, 0.001159, 0.001103, 0.001149", \
+            "0.009562, 0.008954, 0.007768, 0.006755, 0.006804, 0.006903", \
+            "0.03788, 0.03812, 0.03814, 0.03687, 0.03492, 0.03409", \
+            "0.07354, 0.07501, 0.07666, 0.07616, 0.07427, 0.07259" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01817, 0.01846, 0.01878, 0.01888, 0.01904, 0.0186", \
-            "0.01841, 0.01861, 0.01894, 0.0192, 0.0189, 0.01881", \
-            "0.02098, 0.02099, 0.02119, 0.02143, 0.02134, 0.0213", \
-            "0.03344, 0.033, 0.03275, 0.03282, 0.03298, 0.03305", \
-            "0.05052, 0.0497, 0.04894, 0.0487, 0.04874, 0.04881" \
+            "0.01812, 0.01837, 0.01871, 0.01885, 0.01886, 0.01847", \
+            "0.01846, 0.01882, 0.01928, 0.01954, 0.01943, 0.01931", \
+            "0.02152, 0.02178, 0.02329, 0.02481, 0.02505, 0.02501", \
+            "0.04635, 0.04688, 0.04771, 0.04911, 0.05156, 0.05248", \
+            "0.08213, 0.08399, 0.0861, 0.08695, 0.08805, 0.08975" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002944, 0.003189, 0.003522, 0.003696, 0.003759, 0.003837", \
-            "0.003252, 0.003397, 0.00368, 0.003988, 0.003957, 0.003987", \
-            "0.00594, 0.005908, 0.006022, 0.006238, 0.006174, 0.006241", \
-            "0.01838, 0.01793, 0.01761, 0.01757, 0.01773, 0.01781", \
-            "0.03532, 0.03453, 0.03373, 0.03336, 0.03329, 0.03332" \
+            "0.002927, 0.003124, 0.00346, 0.003663, 0.003633, 0.003808", \
+            "0.004172, 0.004078, 0.00415, 0.004417, 0.004368, 0.004415", \
+            "0.01178, 0.01134, 0.01072, 0.01035, 0.01051, 0.01061", \
+            "0.04126, 0.04171, 0.04187, 0.04107, 0.04, 0.03962", \
+            "0.07977, 0.08163, 0.08341, 0.08276, 0.08126, 0.08019" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01479, 0.01509, 0.01541, 0.01547, 0.01561, 0.01524", \
-            "0.01506, 0.01526, 0.01559, 0.01589, 0.01562, 0.01548", \
-            "0.01766, 0.01766, 0.01786, 0.0181, 0.01803, 0.01797", \
-            "0.03014, 0.0297, 0.02945, 0.02952, 0.02968, 0.02975", \
-            "0.04723, 0.04641, 0.04564, 0.04541, 0.04546, 0.04552" \
+            "0.01473, 0.01499, 0.01533, 0.01546, 0.01554, 0.01491", \
+            "0.01526, 0.01554, 0.01595, 0.01622, 0.01615, 0.01603", \
+            "0.01948, 0.0196, 0.02074, 0.02192, 0.02215, 0.02211", \
+            "0.04686, 0.04745, 0.04815, 0.04904, 0.05084, 0.0515", \
+            "0.08565, 0.08764, 0.08978, 0.09002, 0.09047, 0.09156" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002605, 0.002845, 0.003166, 0.003327, 0.003572, 0.003097", \
-            "0.002461, 0.002705, 0.003019, 0.002737, 0.003433, 0.003459", \
-            "0.003928, 0.00416, 0.004499, 0.004557, 0.003758, 0.004902", \
-            "0.01249, 0.01268, 0.013, 0.01327, 0.01245, 0.01245", \
-            "0.02503, 0.02519, 0.02549, 0.02565, 0.02522, 0.02525" \
+            "0.002699, 0.002934, 0.00326, 0.003413, 0.003438, 0.003451", \
+            "0.002421, 0.002664, 0.002995, 0.003412, 0.003225, 0.003261", \
+            "0.00401, 0.004225, 0.004543, 0.004881, 0.006406, 0.006425", \
+            "0.01288, 0.01306, 0.01332, 0.01368, 0.01277, 0.0129", \
+            "0.02508, 0.02524, 0.02551, 0.02539, 0.02663, 0.02664" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02782, 0.02812, 0.02843, 0.02845, 0.02867, 0.02736", \
-            "0.02786, 0.02815, 0.02845, 0.02818, 0.02842, 0.02828", \
-            "0.0295, 0.02978, 0.03011, 0.03024, 0.02869, 0.02858", \
-            "0.03824, 0.03848, 0.03882, 0.03908, 0.04042, 0.04044", \
-            "0.05086, 0.05107, 0.05141, 0.05175, 0.05268, 0.05269" \
+            "0.02792, 0.0282, 0.02852, 0.02866, 0.02858, 0.029", \
+            "0.02778, 0.02807, 0.02842, 0.02873, 0.02894, 0.02882", \
+            "0.02939, 0.02968, 0.03005, 0.03017, 0.03044, 0.03038", \
+            "0.03809, 0.03839, 0.03887, 0.03928, 0.03811, 0.03811", \
+            "0.05062, 0.05087, 0.05132, 0.05165, 0.05204, 0.05203" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0138, 0.01407, 0.01439, 0.01445, 0.01455, 0.01434", \
-            "0.01366, 0.01389, 0.0142, 0.01441, 0.01441, 0.01446", \
-            "0.01551, 0.01567, 0.01598, 0.01605, 0.01633, 0.01635", \
-            "0.0254, 0.02546, 0.02568, 0.02591, 0.02607, 0.02614", \
-            "0.03949, 0.03948, 0.03963, 0.03989, 0.04006, 0.04032" \
+            "0.01379, 0.01404, 0.01436, 0.01449, 0.0144, 0.0145", \
+            "0.01372, 0.01391, 0.01423, 0.01461, 0.01519, 0.01523", \
+            "0.01792, 0.01818, 0.01872, 0.01905, 0.01934, 0.01939", \
+            "0.04345, 0.04345, 0.04401, 0.04512, 0.04575, 0.04581", \
+            "0.0806, 0.08031, 0.08033, 0.08108, 0.08218, 0.08256" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01256, 0.01288, 0.01318, 0.01331, 0.01332, 0.01351", \
-            "0.01226, 0.01254, 0.01288, 0.01313, 0.01248, 0.0125", \
-            "0.01397, 0.01418, 0.01453, 0.01484, 0.01507, 0.0151", \
-            "0.02376, 0.02385, 0.02414, 0.02442, 0.02481, 0.02486", \
-            "0.03781, 0.03783, 0.03805, 0.03832, 0.0387, 0.03876" \
+            "0.01253, 0.01283, 0.01315, 0.0133, 0.01339, 0.01298", \
+            "0.01243, 0.01266, 0.01301, 0.01324, 0.01466, 0.01468", \
+            "0.01755, 0.01759, 0.01776, 0.01797, 0.01795, 0.01798", \
+            "0.04475, 0.04455, 0.04444, 0.04435, 0.04431, 0.04436", \
+            "0.08155, 0.0811, 0.08082, 0.08073, 0.08061, 0.08057" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008204, 0.008457, 0.00878, 0.008888, 0.009062, 0.008718", \
-            "0.008061, 0.008298, 0.00861, 0.008574, 0.008921, 0.008959", \
-            "0.009718, 0.009914, 0.01024, 0.0103, 0.01004, 0.01063", \
-            "0.01895, 0.01907, 0.01934, 0.01959, 0.01926, 0.01929", \
-            "0.03226, 0.03233, 0.03256, 0.03277, 0.03264, 0.03278" \
+            "0.008242, 0.008485, 0.00881, 0.008954, 0.00892, 0.008976", \
+            "0.008069, 0.008287, 0.008614, 0.00901, 0.009208, 0.009245", \
+            "0.01097, 0.0112, 0.01163, 0.01197, 0.01287, 0.01291", \
+            "0.02817, 0.02825, 0.02866, 0.0294, 0.02926, 0.02935", \
+            "0.05284, 0.05277, 0.05292, 0.05323, 0.0544, 0.0546" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02019, 0.0205, 0.02081, 0.02088, 0.021, 0.02043", \
-            "0.02006, 0.02034, 0.02067, 0.02066, 0.02045, 0.02039", \
-            "0.02174, 0.02198, 0.02232, 0.02254, 0.02188, 0.02184", \
-            "0.031, 0.03117, 0.03148, 0.03175, 0.03261, 0.03265", \
-            "0.04434, 0.04445, 0.04473, 0.04504, 0.04569, 0.04572" \
+            "0.02023, 0.02052, 0.02083, 0.02098, 0.02099, 0.02099", \
+            "0.02011, 0.02037, 0.02071, 0.02099, 0.0218, 0.02175", \
+            "0.02347, 0.02364, 0.0239, 0.02407, 0.0242, 0.02418", \
+            "0.04142, 0.04147, 0.04165, 0.04181, 0.04121, 0.04124", \
+            "0.06608, 0.06599, 0.06607, 0.06619, 0.06633, 0.0663" \
           );
         }
       }
@@ -470,28 +470,28 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006193;
-      rise_capacitance : 0.006193;
-      rise_capacitance_range (0.002163, 0.01022);
-      fall_capacitance : 0.006192;
-      fall_capacitance_range (0.002163, 0.01022);
+      capacitance : 0.006191;
+      rise_capacitance : 0.006186;
+      rise_capacitance_range (0.002163, 0.01021);
+      fall_capacitance : 0.006196;
+      fall_capacitance_range (0.002162, 0.01023);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0007306");
+          values ("-0.0007312");
         }
         fall_power (scalar) {
-          values ("0.0007304");
+          values ("0.0007301");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00644;
-      rise_capacitance : 0.00644;
-      rise_capacitance_range (0.002273, 0.01061);
-      fall_capacitance : 0.00644;
-      fall_capacitance_range (0.002273, 0.01061);
+      capacitance : 0.006438;
+      rise_capacitance : 0.006431;
+      rise_capacitance_range (0.002273, 0.01059);
+      fall_capacitance : 0.006444;
+      fall_capacitance_range (0.002273, 0.01062);
       internal_power () {
         rise_power (scalar) {
           values ("-0.002089");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006858;
-      rise_capacitance : 0.006858;
-      rise_capacitance_range (0.005647, 0.008064);
-      fall_capacitance : 0.006858;
-      fall_capacitance_range (0.005648, 0.008065);
+      capacitance : 0.006848;
+      rise_capacitance : 0.006839;
+      rise_capacitance_range (0.005628, 0.008033);
+      fall_capacitance : 0.006857;
+      fall_capacitance_range (0.005643, 0.00806);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001601");
+          values ("-0.001598");
         }
         fall_power (scalar) {
-          values ("0.01182");
+          values ("0.01186");
         }
       }
     }

@@ -98,44 +98,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1251, 0.145, 0.2115, 0.3844, 0.7738, 1.421", \
-            "0.1583, 0.1781, 0.2447, 0.4179, 0.8061, 1.453", \
-            "0.2612, 0.2817, 0.3484, 0.5218, 0.9102, 1.557", \
-            "0.4806, 0.5122, 0.5854, 0.7586, 1.147, 1.794", \
-            "0.6388, 0.6828, 0.7735, 0.9485, 1.336, 1.983" \
+            "0.1373, 0.1572, 0.2238, 0.3964, 0.7838, 1.431", \
+            "0.2088, 0.2301, 0.2973, 0.4708, 0.859, 1.506", \
+            "0.346, 0.3741, 0.4449, 0.6182, 1.006, 1.653", \
+            "0.6405, 0.6918, 0.7999, 0.9847, 1.373, 2.019", \
+            "0.8866, 0.9572, 1.112, 1.342, 1.743, 2.392" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02746, 0.05028, 0.1414, 0.3882, 0.9441, 1.87", \
-            "0.02758, 0.05037, 0.1415, 0.3883, 0.9441, 1.871", \
-            "0.03202, 0.05291, 0.1419, 0.3885, 0.9441, 1.871", \
-            "0.06325, 0.08027, 0.1526, 0.3916, 0.9455, 1.871", \
-            "0.09435, 0.1154, 0.1773, 0.3981, 0.9481, 1.873" \
+            "0.02796, 0.05058, 0.1415, 0.3882, 0.9441, 1.871", \
+            "0.03366, 0.05435, 0.1429, 0.3889, 0.9442, 1.87", \
+            "0.05247, 0.07063, 0.1492, 0.3909, 0.9452, 1.871", \
+            "0.1095, 0.1365, 0.2043, 0.411, 0.9514, 1.874", \
+            "0.1657, 0.2042, 0.2901, 0.4731, 0.9753, 1.883" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1312, 0.15, 0.2078, 0.3549, 0.6861, 1.236", \
-            "0.1598, 0.1785, 0.2363, 0.3829, 0.7128, 1.262", \
-            "0.2577, 0.2774, 0.3361, 0.484, 0.8141, 1.364", \
-            "0.4621, 0.4908, 0.5576, 0.7067, 1.038, 1.587", \
-            "0.6024, 0.6417, 0.7236, 0.8764, 1.207, 1.757" \
+            "0.1412, 0.1601, 0.2181, 0.3649, 0.6954, 1.245", \
+            "0.2075, 0.2277, 0.2871, 0.4354, 0.7653, 1.315", \
+            "0.3453, 0.3709, 0.4351, 0.5842, 0.9146, 1.464", \
+            "0.6249, 0.6711, 0.7687, 0.9326, 1.265, 1.814", \
+            "0.8428, 0.9077, 1.049, 1.257, 1.608, 2.161" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02573, 0.04417, 0.1156, 0.3118, 0.7549, 1.493", \
-            "0.02582, 0.04425, 0.1158, 0.3122, 0.7549, 1.493", \
-            "0.02996, 0.04735, 0.1166, 0.3121, 0.7549, 1.493", \
-            "0.05777, 0.07261, 0.1306, 0.3176, 0.7578, 1.494", \
-            "0.08763, 0.1049, 0.155, 0.3261, 0.7613, 1.498" \
+            "0.02608, 0.04445, 0.1157, 0.3118, 0.7549, 1.493", \
+            "0.03054, 0.04811, 0.1177, 0.3125, 0.7548, 1.493", \
+            "0.04756, 0.06342, 0.1261, 0.3165, 0.7566, 1.494", \
+            "0.1038, 0.126, 0.1814, 0.3423, 0.7662, 1.499", \
+            "0.1615, 0.1941, 0.2645, 0.4103, 0.7997, 1.513" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1333, 0.1532, 0.2198, 0.3927, 0.7817, 1.429", \
-            "0.1628, 0.1827, 0.2492, 0.4224, 0.8106, 1.458", \
-            "0.2647, 0.2852, 0.3519, 0.5251, 0.9136, 1.561", \
-            "0.484, 0.5155, 0.5887, 0.7621, 1.151, 1.798", \
-            "0.6421, 0.686, 0.7766, 0.9517, 1.34, 1.987" \
+            "0.1455, 0.1655, 0.2321, 0.4047, 0.7928, 1.44", \
+            "0.2144, 0.2358, 0.3032, 0.4766, 0.8647, 1.512", \
+            "0.3534, 0.3823, 0.4541, 0.6276, 1.016, 1.663", \
+            "0.6652, 0.7192, 0.8339, 1.024, 1.413, 2.059", \
+            "0.9358, 1.01, 1.177, 1.421, 1.829, 2.478" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02746, 0.05027, 0.1414, 0.3881, 0.944, 1.871", \
-            "0.02757, 0.05035, 0.1414, 0.3885, 0.944, 1.871", \
-            "0.03181, 0.05278, 0.1418, 0.3884, 0.944, 1.871", \
-            "0.06298, 0.08007, 0.1527, 0.392, 0.9458, 1.871", \
-            "0.09415, 0.1152, 0.1772, 0.3983, 0.9485, 1.873" \
+            "0.02802, 0.05065, 0.1415, 0.3881, 0.944, 1.871", \
+            "0.0341, 0.05481, 0.1432, 0.389, 0.9442, 1.87", \
+            "0.0543, 0.07273, 0.1505, 0.3915, 0.9454, 1.871", \
+            "0.116, 0.1448, 0.2146, 0.4166, 0.953, 1.874", \
+            "0.1771, 0.2184, 0.3106, 0.4926, 0.9833, 1.886" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1216, 0.1404, 0.1982, 0.3452, 0.6764, 1.226", \
-            "0.1551, 0.1739, 0.2316, 0.3781, 0.7081, 1.258", \
-            "0.2553, 0.2752, 0.334, 0.4819, 0.812, 1.362", \
-            "0.4607, 0.4894, 0.5563, 0.7056, 1.037, 1.587", \
-            "0.6018, 0.641, 0.723, 0.8759, 1.206, 1.757" \
+            "0.1313, 0.1502, 0.2082, 0.355, 0.6854, 1.235", \
+            "0.2034, 0.2237, 0.2833, 0.4315, 0.7614, 1.311", \
+            "0.3461, 0.3724, 0.4374, 0.5872, 0.9178, 1.467", \
+            "0.6463, 0.6952, 0.7986, 0.9677, 1.301, 1.851", \
+            "0.8891, 0.9581, 1.11, 1.332, 1.69, 2.245" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02563, 0.04408, 0.1156, 0.3118, 0.7549, 1.493", \
-            "0.02573, 0.04419, 0.1156, 0.3122, 0.7548, 1.493", \
-            "0.03021, 0.04758, 0.1168, 0.3119, 0.7548, 1.493", \
-            "0.05781, 0.07273, 0.1309, 0.3181, 0.7583, 1.494", \
-            "0.0876, 0.1048, 0.1551, 0.3264, 0.7619, 1.498" \
+            "0.02603, 0.04441, 0.1157, 0.3118, 0.7549, 1.493", \
+            "0.03082, 0.04839, 0.1181, 0.3127, 0.7549, 1.493", \
+            "0.04924, 0.06519, 0.1275, 0.3173, 0.7569, 1.494", \
+            "0.1104, 0.1341, 0.1912, 0.3492, 0.7687, 1.5", \
+            "0.173, 0.2081, 0.2839, 0.4302, 0.8102, 1.517" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1819, 0.2017, 0.2683, 0.4409, 0.8311, 1.478", \
-            "0.2172, 0.2371, 0.3038, 0.4776, 0.8658, 1.513", \
-            "0.3096, 0.3295, 0.3964, 0.5709, 0.9591, 1.606", \
-            "0.4943, 0.5142, 0.581, 0.7557, 1.144, 1.791", \
-            "0.6311, 0.6511, 0.7179, 0.8921, 1.28, 1.927" \
+            "0.1868, 0.2067, 0.2732, 0.4463, 0.8371, 1.484", \
+            "0.2311, 0.251, 0.3178, 0.4933, 0.8814, 1.528", \
+            "0.3273, 0.3472, 0.414, 0.5885, 0.9767, 1.624", \
+            "0.5578, 0.5776, 0.6444, 0.8184, 1.207, 1.854", \
+            "0.7539, 0.7738, 0.8406, 1.014, 1.403, 2.05" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02748, 0.0503, 0.1414, 0.3882, 0.9441, 1.87", \
-            "0.02753, 0.05036, 0.1415, 0.3883, 0.9441, 1.871", \
-            "0.02751, 0.05036, 0.1414, 0.3883, 0.9442, 1.871", \
-            "0.02793, 0.0506, 0.1415, 0.3883, 0.9441, 1.871", \
-            "0.02878, 0.05109, 0.1416, 0.3886, 0.944, 1.871" \
+            "0.0275, 0.05031, 0.1414, 0.3881, 0.9442, 1.87", \
+            "0.02751, 0.05037, 0.1415, 0.3883, 0.9441, 1.871", \
+            "0.02754, 0.05034, 0.1414, 0.3885, 0.9441, 1.871", \
+            "0.02798, 0.0506, 0.1416, 0.3886, 0.9441, 1.87", \
+            "0.02866, 0.05098, 0.1417, 0.3885, 0.9441, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1917, 0.2105, 0.2683, 0.4152, 0.7463, 1.296", \
-            "0.226, 0.2448, 0.3028, 0.4511, 0.781, 1.331", \
-            "0.3194, 0.3382, 0.3964, 0.5454, 0.8753, 1.425", \
-            "0.4996, 0.5184, 0.5766, 0.7253, 1.055, 1.605", \
-            "0.6265, 0.6455, 0.7039, 0.8523, 1.182, 1.732" \
+            "0.195, 0.2137, 0.2716, 0.419, 0.7511, 1.301", \
+            "0.2351, 0.2539, 0.312, 0.4618, 0.7917, 1.341", \
+            "0.3318, 0.3505, 0.4087, 0.5578, 0.8877, 1.437", \
+            "0.5577, 0.5765, 0.6346, 0.7827, 1.113, 1.662", \
+            "0.7433, 0.7622, 0.8204, 0.9682, 1.298, 1.848" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02576, 0.04418, 0.1156, 0.3118, 0.7548, 1.493", \
-            "0.02575, 0.04424, 0.1157, 0.3123, 0.7549, 1.493", \
-            "0.02581, 0.04424, 0.1158, 0.3121, 0.7549, 1.493", \
-            "0.02623, 0.04457, 0.1159, 0.3123, 0.7549, 1.493", \
-            "0.02695, 0.0451, 0.116, 0.3122, 0.7549, 1.493" \
+            "0.02578, 0.04418, 0.1156, 0.3118, 0.7548, 1.493", \
+            "0.02581, 0.04424, 0.1158, 0.3123, 0.7549, 1.493", \
+            "0.02586, 0.04426, 0.1158, 0.3122, 0.7549, 1.493", \
+            "0.02623, 0.04453, 0.1159, 0.3121, 0.7549, 1.493", \
+            "0.02676, 0.04489, 0.116, 0.3121, 0.7549, 1.493" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1417, 0.1615, 0.2281, 0.4004, 0.7895, 1.436", \
-            "0.1757, 0.1956, 0.2623, 0.4354, 0.8235, 1.47", \
-            "0.2612, 0.2812, 0.3479, 0.5222, 0.9104, 1.557", \
-            "0.4289, 0.4502, 0.5174, 0.6914, 1.08, 1.727", \
-            "0.5478, 0.5715, 0.6397, 0.8136, 1.202, 1.849" \
+            "0.1458, 0.1657, 0.2323, 0.4053, 0.7955, 1.442", \
+            "0.1965, 0.2164, 0.2832, 0.4573, 0.8455, 1.492", \
+            "0.3233, 0.3438, 0.4106, 0.5838, 0.9721, 1.619", \
+            "0.6616, 0.6888, 0.7588, 0.9324, 1.32, 1.967", \
+            "0.94, 0.9757, 1.054, 1.228, 1.616, 2.263" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02729, 0.0502, 0.1414, 0.3881, 0.9441, 1.87", \
-            "0.02736, 0.05027, 0.1415, 0.3885, 0.944, 1.87", \
-            "0.02825, 0.05081, 0.1416, 0.3883, 0.9442, 1.871", \
-            "0.03432, 0.05463, 0.1428, 0.3885, 0.9441, 1.871", \
-            "0.04166, 0.06032, 0.1446, 0.3893, 0.9442, 1.87" \
+            "0.02731, 0.0502, 0.1414, 0.3881, 0.9441, 1.87", \
+            "0.02787, 0.05055, 0.1416, 0.3883, 0.9441, 1.871", \
+            "0.03138, 0.05266, 0.1421, 0.3886, 0.9441, 1.871", \
+            "0.05106, 0.06867, 0.1479, 0.3902, 0.9443, 1.87", \
+            "0.07176, 0.09062, 0.1597, 0.3929, 0.9456, 1.871" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1316, 0.1504, 0.2081, 0.3547, 0.6853, 1.235", \
-            "0.1664, 0.1852, 0.243, 0.3896, 0.7195, 1.269", \
-            "0.2496, 0.2685, 0.3266, 0.4749, 0.8049, 1.355", \
-            "0.4198, 0.4401, 0.4997, 0.6479, 0.9779, 1.528", \
-            "0.5459, 0.5683, 0.6297, 0.7785, 1.108, 1.658" \
+            "0.1377, 0.1565, 0.2143, 0.3614, 0.6915, 1.241", \
+            "0.1927, 0.2115, 0.2695, 0.4174, 0.7473, 1.297", \
+            "0.3199, 0.3395, 0.3983, 0.5457, 0.8757, 1.425", \
+            "0.6566, 0.6821, 0.7459, 0.8951, 1.225, 1.774", \
+            "0.9553, 0.9878, 1.06, 1.21, 1.541, 2.09" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02559, 0.04406, 0.1156, 0.3118, 0.7549, 1.493", \
-            "0.02563, 0.04416, 0.1156, 0.3123, 0.7549, 1.493", \
-            "0.02638, 0.04471, 0.116, 0.3121, 0.7548, 1.493", \
-            "0.03181, 0.04893, 0.1178, 0.3124, 0.755, 1.493", \
-            "0.03861, 0.0548, 0.1211, 0.3134, 0.7549, 1.493" \
+            "0.02561, 0.04409, 0.1156, 0.3117, 0.7548, 1.493", \
+            "0.02616, 0.04446, 0.1159, 0.312, 0.7549, 1.493", \
+            "0.0296, 0.04712, 0.1168, 0.3122, 0.7549, 1.493", \
+            "0.04773, 0.06311, 0.1256, 0.3155, 0.7553, 1.493", \
+            "0.0669, 0.08298, 0.1386, 0.3207, 0.758, 1.494" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1819, 0.2017, 0.2683, 0.4409, 0.8311, 1.478", \
-            "0.2172, 0.2371, 0.3038, 0.4776, 0.8658, 1.513", \
-            "0.3096, 0.3295, 0.3964, 0.5709, 0.9591, 1.606", \
-            "0.4943, 0.5142, 0.581, 0.7557, 1.144, 1.791", \
-            "0.6311, 0.6511, 0.7179, 0.8921, 1.28, 1.927" \
+            "0.1868, 0.2067, 0.2732, 0.4463, 0.8371, 1.484", \
+            "0.2311, 0.251, 0.3178, 0.4933, 0.8814, 1.528", \
+            "0.3273, 0.3472, 0.414, 0.5885, 0.9767, 1.624", \
+            "0.6616, 0.6888, 0.7588, 0.9324, 1.32, 1.967", \
+            "0.94, 0.9757, 1.054, 1.228, 1.616, 2.263" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02748, 0.0503, 0.1414, 0.3882, 0.9441, 1.87", \
-            "0.02753, 0.05036, 0.1415, 0.3885, 0.9441, 1.871", \
-            "0.02825, 0.05081, 0.1416, 0.3883, 0.9442, 1.871", \
-            "0.03432, 0.05463, 0.1428, 0.3885, 0.9441, 1.871", \
-            "0.04166, 0.06032, 0.1446, 0.3893, 0.9442, 1.871" \
+            "0.0275, 0.05031, 0.1414, 0.3881, 0.9442, 1.87", \
+            "0.02787, 0.05055, 0.1416, 0.3883, 0.9441, 1.871", \
+            "0.03138, 0.05266, 0.1421, 0.3886, 0.9441, 1.871", \
+            "0.05106, 0.06867, 0.1479, 0.3902, 0.9443, 1.87", \
+            "0.07176, 0.09062, 0.1597, 0.3929, 0.9456, 1.871" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1917, 0.2105, 0.2683, 0.4152, 0.7463, 1.296", \
-            "0.226, 0.2448, 0.3028, 0.4511, 0.781, 1.331", \
-            "0.3194, 0.3382, 0.3964, 0.5454, 0.8753, 1.425", \
-            "0.4996, 0.5184, 0.5766, 0.7253, 1.055, 1.605", \
-            "0.6265, 0.6455, 0.7039, 0.8523, 1.182, 1.732" \
+            "0.195, 0.2137, 0.2716, 0.419, 0.7511, 1.301", \
+            "0.2351, 0.2539, 0.312, 0.4618, 0.7917, 1.341", \
+            "0.3318, 0.3505, 0.4087, 0.5578, 0.8877, 1.437", \
+            "0.6566, 0.6821, 0.7459, 0.8951, 1.225, 1.774", \
+            "0.9553, 0.9878, 1.06, 1.21, 1.541, 2.09" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02576, 0.04418, 0.1156, 0.3118, 0.7549, 1.493", \
-            "0.02575, 0.04424, 0.1157, 0.3123, 0.7549, 1.493", \
-            "0.02638, 0.04471, 0.116, 0.3121, 0.7549, 1.493", \
-            "0.03181, 0.04893, 0.1178, 0.3124, 0.755, 1.493", \
-            "0.03861, 0.0548, 0.1211, 0.3134, 0.7549, 1.493" \
+            "0.02578, 0.04418, 0.1156, 0.3118, 0.7548, 1.493", \
+            "0.02616, 0.04446, 0.1159, 0.3123, 0.7549, 1.493", \
+            "0.0296, 0.04712, 0.1168, 0.3122, 0.7549, 1.493", \
+            "0.04773, 0.06311, 0.1256, 0.3155, 0.7553, 1.493", \
+            "0.0669, 0.08298, 0.1386, 0.3207, 0.758, 1.494" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00005912, 0.0002169, 0.0004092, 0.0004965, 0.0008591, 0.0008593", \
-            "-0.00015, -0.000005612, 0.0001651, 0.0001246, 0.0001413, 0.0001448", \
-            "-0.00006059, 0.00003664, 0.0002126, 0.0003089, 0.0003744, 0.0003983", \
-            "0.001414, 0.001424, 0.00151, 0.001635, 0.001738, 0.001796", \
-            "0.003723, 0.00366, 0.003671, 0.003762, 0.003866, 0.003937" \
+            "0.00004675, 0.0001979, 0.0004059, 0.00049, 0.0004195, 0.0004197", \
+            "-0.00005876, -0.00004619, 0.0001164, 0.0002181, 0.0002583, 0.0002699", \
+            "0.001339, 0.0009856, 0.0004533, 0.0004629, 0.0005477, 0.0005824", \
+            "0.006032, 0.005796, 0.005167, 0.003978, 0.003565, 0.003617", \
+            "0.01134, 0.011, 0.01056, 0.009785, 0.008824, 0.008606" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0119, 0.01208, 0.01226, 0.01229, 0.01228, 0.01229", \
-            "0.01176, 0.01193, 0.01208, 0.01191, 0.01191, 0.01185", \
-            "0.0118, 0.01192, 0.01212, 0.01222, 0.01225, 0.01222", \
-            "0.01312, 0.01314, 0.01326, 0.01342, 0.01352, 0.01353", \
-            "0.01533, 0.01526, 0.01529, 0.01542, 0.01553, 0.0156" \
+            "0.01189, 0.01207, 0.01224, 0.01228, 0.01232, 0.01229", \
+            "0.01171, 0.01184, 0.01203, 0.01205, 0.01206, 0.01201", \
+            "0.01103, 0.01155, 0.01219, 0.01233, 0.01238, 0.01235", \
+            "0.01209, 0.01225, 0.01312, 0.01485, 0.01524, 0.01526", \
+            "0.01732, 0.01731, 0.0176, 0.01878, 0.02016, 0.02035" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.001957, 0.002115, 0.002317, 0.002397, 0.002742, 0.002743", \
-            "0.001807, 0.001956, 0.002138, 0.002103, 0.002114, 0.002113", \
-            "0.001923, 0.002022, 0.002201, 0.002295, 0.00236, 0.002381", \
-            "0.003417, 0.003428, 0.003515, 0.003642, 0.003746, 0.003801", \
-            "0.005732, 0.00567, 0.005681, 0.005773, 0.005877, 0.005948" \
+            "0.001936, 0.002089, 0.002303, 0.002381, 0.00247, 0.002468", \
+            "0.001823, 0.001893, 0.002076, 0.002167, 0.002205, 0.002214", \
+            "0.002733, 0.002568, 0.002374, 0.002457, 0.002543, 0.002576", \
+            "0.007004, 0.006844, 0.006529, 0.005973, 0.005827, 0.005894", \
+            "0.01281, 0.0125, 0.01217, 0.01179, 0.01136, 0.0113" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009842, 0.01003, 0.0102, 0.01028, 0.01018, 0.01019", \
-            "0.009695, 0.009869, 0.01001, 0.009866, 0.009825, 0.009764", \
-            "0.009746, 0.009873, 0.01007, 0.01018, 0.0102, 0.01017", \
-            "0.01108, 0.0111, 0.01122, 0.01138, 0.01148, 0.0115", \
-            "0.0133, 0.01323, 0.01326, 0.01339, 0.0135, 0.01356" \
+            "0.009815, 0.01001, 0.01017, 0.0102, 0.01013, 0.0101", \
+            "0.009616, 0.009761, 0.009964, 0.01, 0.01, 0.009961", \
+            "0.009215, 0.009622, 0.01012, 0.01028, 0.01033, 0.01031", \
+            "0.01099, 0.01109, 0.01177, 0.01314, 0.01348, 0.01351", \
+            "0.01683, 0.01675, 0.01691, 0.01781, 0.01888, 0.01905" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002191, 0.002343, 0.002527, 0.0026, 0.00242, 0.002419", \
-            "0.001895, 0.002049, 0.002229, 0.002606, 0.002629, 0.002634", \
-            "0.00184, 0.001991, 0.002146, 0.002229, 0.002244, 0.002246", \
-            "0.002634, 0.002775, 0.00296, 0.003152, 0.003182, 0.003188", \
-            "0.004103, 0.004232, 0.004422, 0.004687, 0.004718, 0.004726" \
+            "0.002298, 0.002453, 0.002654, 0.00272, 0.002813, 0.002817", \
+            "0.001931, 0.002085, 0.002273, 0.002292, 0.002311, 0.002315", \
+            "0.001821, 0.001971, 0.002151, 0.002311, 0.002329, 0.002331", \
+            "0.00273, 0.002852, 0.002997, 0.003246, 0.00325, 0.003269", \
+            "0.004403, 0.004519, 0.004664, 0.004726, 0.004747, 0.004756" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01798, 0.01819, 0.01836, 0.01843, 0.01805, 0.01814", \
-            "0.01774, 0.01792, 0.01807, 0.01811, 0.01813, 0.01806", \
-            "0.01774, 0.01791, 0.01807, 0.01806, 0.01805, 0.01801", \
-            "0.01849, 0.01866, 0.01884, 0.01895, 0.01886, 0.01884", \
-            "0.01989, 0.02005, 0.02024, 0.02039, 0.02035, 0.0204" \
+            "0.01808, 0.01829, 0.01846, 0.01855, 0.01838, 0.01836", \
+            "0.01778, 0.01796, 0.01813, 0.01819, 0.01817, 0.01812", \
+            "0.01771, 0.01788, 0.01806, 0.01822, 0.01822, 0.01811", \
+            "0.01841, 0.0186, 0.01883, 0.01901, 0.01902, 0.01901", \
+            "0.01995, 0.02013, 0.02039, 0.02044, 0.02047, 0.02065" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0093, 0.009464, 0.009632, 0.009727, 0.00982, 0.00973", \
-            "0.008925, 0.009085, 0.009263, 0.009244, 0.009283, 0.009317", \
-            "0.008797, 0.008937, 0.009113, 0.009263, 0.00928, 0.009285", \
-            "0.009648, 0.009748, 0.009924, 0.01007, 0.01013, 0.01012", \
-            "0.01129, 0.01136, 0.01152, 0.01169, 0.01176, 0.01174" \
+            "0.009368, 0.009525, 0.009705, 0.009732, 0.009598, 0.009861", \
+            "0.00888, 0.009029, 0.009225, 0.009362, 0.009385, 0.00939", \
+            "0.008733, 0.008883, 0.009077, 0.00915, 0.009188, 0.00938", \
+            "0.01053, 0.01078, 0.01138, 0.01171, 0.01181, 0.01183", \
+            "0.01559, 0.01571, 0.01614, 0.01669, 0.01688, 0.01693" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008631, 0.008828, 0.008984, 0.009039, 0.009176, 0.009184", \
-            "0.008212, 0.008401, 0.008538, 0.008443, 0.008448, 0.008451", \
-            "0.008064, 0.008232, 0.008425, 0.008583, 0.008612, 0.008622", \
-            "0.008932, 0.009057, 0.009262, 0.009355, 0.0094, 0.009416", \
-            "0.0106, 0.0107, 0.01089, 0.01104, 0.01111, 0.01113" \
+            "0.008701, 0.008898, 0.00908, 0.009163, 0.009113, 0.009122", \
+            "0.008158, 0.008334, 0.008525, 0.008699, 0.008722, 0.00873", \
+            "0.008108, 0.008224, 0.00842, 0.00857, 0.00861, 0.008624", \
+            "0.01107, 0.01106, 0.01106, 0.01111, 0.01118, 0.01121", \
+            "0.01605, 0.01602, 0.01603, 0.01603, 0.01607, 0.01611" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005745, 0.005904, 0.00608, 0.006163, 0.00612, 0.006074", \
-            "0.00541, 0.005567, 0.005746, 0.005925, 0.005956, 0.005976", \
-            "0.005319, 0.005464, 0.005629, 0.005746, 0.005762, 0.005766", \
-            "0.006141, 0.006261, 0.006442, 0.006613, 0.006656, 0.006655", \
-            "0.007695, 0.007797, 0.007972, 0.008189, 0.008241, 0.008232" \
+            "0.005833, 0.005989, 0.00618, 0.006226, 0.006206, 0.006339", \
+            "0.005405, 0.005557, 0.005749, 0.005827, 0.005848, 0.005852", \
+            "0.005277, 0.005427, 0.005614, 0.00573, 0.005758, 0.005856", \
+            "0.006632, 0.006817, 0.007187, 0.007477, 0.007528, 0.00755", \
+            "0.009998, 0.01011, 0.0104, 0.01071, 0.01081, 0.01084" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01331, 0.01351, 0.01367, 0.01374, 0.01361, 0.01366", \
-            "0.01298, 0.01316, 0.0133, 0.01327, 0.01329, 0.01326", \
-            "0.0129, 0.01307, 0.01325, 0.01332, 0.01333, 0.01332", \
-            "0.01371, 0.01386, 0.01405, 0.01415, 0.01413, 0.01413", \
-            "0.01525, 0.01537, 0.01557, 0.01572, 0.01573, 0.01577" \
+            "0.01339, 0.01359, 0.01377, 0.01386, 0.01375, 0.01374", \
+            "0.01297, 0.01315, 0.01333, 0.01345, 0.01345, 0.01343", \
+            "0.01291, 0.01305, 0.01324, 0.0134, 0.01341, 0.01337", \
+            "0.01474, 0.01483, 0.01495, 0.01506, 0.0151, 0.01511", \
+            "0.018, 0.01808, 0.01821, 0.01823, 0.01827, 0.01838" \
           );
         }
       }
@@ -470,31 +470,31 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006063;
-      rise_capacitance : 0.006063;
-      rise_capacitance_range (0.002316, 0.00981);
-      fall_capacitance : 0.006063;
-      fall_capacitance_range (0.002316, 0.00981);
+      capacitance : 0.006056;
+      rise_capacitance : 0.006058;
+      rise_capacitance_range (0.002316, 0.0098);
+      fall_capacitance : 0.006054;
+      fall_capacitance_range (0.002316, 0.009791);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006043");
+          values ("-0.0006048");
         }
         fall_power (scalar) {
-          values ("0.0006041");
+          values ("0.0006037");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006311;
-      rise_capacitance : 0.006311;
-      rise_capacitance_range (0.002427, 0.01019);
-      fall_capacitance : 0.006311;
-      fall_capacitance_range (0.002427, 0.01019);
+      capacitance : 0.006304;
+      rise_capacitance : 0.006305;
+      rise_capacitance_range (0.002426, 0.01018);
+      fall_capacitance : 0.006302;
+      fall_capacitance_range (0.002426, 0.01018);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001499");
+          values ("-0.0015");
         }
         fall_power (scalar) {
           values ("0.001499");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006353;
-      rise_capacitance : 0.006353;
-      rise_capacitance_range (0.005293, 0.007409);
-      fall_capacitance : 0.006353;
-      fall_capacitance_range (0.005293, 0.00741);
+      capacitance : 0.00634;
+      rise_capacitance : 0.006337;
+      rise_capacitance_range (0.005279, 0.007391);
+      fall_capacitance : 0.006343;
+      fall_capacitance_range (0.005287, 0.007394);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008896");
+          values ("-0.0008964");
         }
         fall_power (scalar) {
-          values ("0.007409");
+          values ("0.007391");
         }
       }
     }

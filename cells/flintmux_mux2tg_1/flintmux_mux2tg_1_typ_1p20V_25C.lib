@@ -98,44 +98,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07956, 0.09234, 0.135, 0.2454, 0.4931, 0.9073", \
-            "0.1136, 0.1263, 0.1689, 0.2798, 0.527, 0.9398", \
-            "0.1924, 0.207, 0.2502, 0.3611, 0.6091, 1.022", \
-            "0.3328, 0.3576, 0.4109, 0.5218, 0.7696, 1.182", \
-            "0.4304, 0.4632, 0.5332, 0.6508, 0.8989, 1.312" \
+            "0.09196, 0.1049, 0.1476, 0.2579, 0.5055, 0.9195", \
+            "0.1498, 0.1644, 0.2077, 0.3185, 0.5667, 0.9794", \
+            "0.2492, 0.2705, 0.3194, 0.4304, 0.678, 1.091", \
+            "0.4565, 0.4944, 0.5797, 0.7137, 0.9665, 1.38", \
+            "0.6392, 0.6892, 0.8091, 0.9928, 1.273, 1.696" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01758, 0.03225, 0.09113, 0.2508, 0.6105, 1.21", \
-            "0.01779, 0.0324, 0.09124, 0.251, 0.6104, 1.21", \
-            "0.02554, 0.03756, 0.09281, 0.2513, 0.6107, 1.21", \
-            "0.05138, 0.06474, 0.1071, 0.2548, 0.6124, 1.211", \
-            "0.0735, 0.09136, 0.134, 0.2657, 0.6156, 1.213" \
+            "0.01837, 0.03273, 0.09131, 0.2508, 0.6105, 1.21", \
+            "0.02437, 0.03701, 0.09275, 0.2515, 0.6108, 1.21", \
+            "0.04105, 0.05393, 0.101, 0.2537, 0.6119, 1.21", \
+            "0.08644, 0.1088, 0.1613, 0.2869, 0.6232, 1.215", \
+            "0.1314, 0.1614, 0.2347, 0.3619, 0.6671, 1.236" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08293, 0.09459, 0.1296, 0.2177, 0.4152, 0.7445", \
-            "0.1136, 0.1252, 0.1603, 0.2486, 0.4453, 0.7739", \
-            "0.1872, 0.2008, 0.2377, 0.3269, 0.5245, 0.8531", \
-            "0.3116, 0.3335, 0.3805, 0.4715, 0.6693, 0.9985", \
-            "0.3906, 0.4197, 0.4811, 0.5807, 0.7798, 1.109" \
+            "0.09375, 0.1056, 0.1408, 0.2289, 0.4261, 0.7564", \
+            "0.1516, 0.1649, 0.2017, 0.2904, 0.4886, 0.8171", \
+            "0.2494, 0.2684, 0.3116, 0.4018, 0.5996, 0.9282", \
+            "0.4358, 0.4705, 0.5471, 0.6647, 0.8719, 1.202", \
+            "0.5703, 0.6172, 0.7269, 0.8916, 1.133, 1.48" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01598, 0.02708, 0.06997, 0.188, 0.4551, 0.9004", \
-            "0.01612, 0.02726, 0.07012, 0.1882, 0.4552, 0.9003", \
-            "0.02291, 0.03283, 0.07304, 0.1892, 0.4553, 0.9004", \
-            "0.04662, 0.05718, 0.08934, 0.1952, 0.4588, 0.9026", \
-            "0.06813, 0.08214, 0.1148, 0.209, 0.4637, 0.9054" \
+            "0.01654, 0.02757, 0.07019, 0.1881, 0.4552, 0.9003", \
+            "0.02158, 0.03188, 0.07276, 0.1892, 0.4557, 0.9003", \
+            "0.03741, 0.04773, 0.08291, 0.1932, 0.4577, 0.9013", \
+            "0.08347, 0.1016, 0.143, 0.2351, 0.4763, 0.9096", \
+            "0.1296, 0.1549, 0.2139, 0.3126, 0.5338, 0.9438" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0843, 0.09709, 0.1397, 0.2502, 0.4981, 0.9115", \
-            "0.116, 0.1288, 0.1714, 0.2823, 0.5299, 0.9426", \
-            "0.1947, 0.2093, 0.2525, 0.3635, 0.6115, 1.024", \
-            "0.3348, 0.3596, 0.4129, 0.5239, 0.7718, 1.185", \
-            "0.4322, 0.465, 0.535, 0.6526, 0.9008, 1.314" \
+            "0.09667, 0.1096, 0.1524, 0.2627, 0.5103, 0.9235", \
+            "0.1536, 0.1683, 0.2118, 0.3226, 0.5706, 0.9833", \
+            "0.2559, 0.278, 0.3283, 0.4394, 0.687, 1.1", \
+            "0.4802, 0.5201, 0.6109, 0.7518, 1.007, 1.42", \
+            "0.6824, 0.7352, 0.8631, 1.06, 1.35, 1.776" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01758, 0.03224, 0.09113, 0.2508, 0.6105, 1.21", \
-            "0.01777, 0.03241, 0.09118, 0.2509, 0.6105, 1.21", \
-            "0.02536, 0.03746, 0.09279, 0.2513, 0.6107, 1.21", \
-            "0.05126, 0.06461, 0.1071, 0.2549, 0.6126, 1.211", \
-            "0.0735, 0.09138, 0.1339, 0.2657, 0.6158, 1.213" \
+            "0.01842, 0.0328, 0.09132, 0.2508, 0.6105, 1.21", \
+            "0.02482, 0.03743, 0.093, 0.2516, 0.6108, 1.21", \
+            "0.0427, 0.05603, 0.1026, 0.2543, 0.6121, 1.211", \
+            "0.09188, 0.1156, 0.1713, 0.2952, 0.626, 1.216", \
+            "0.1401, 0.1721, 0.2511, 0.383, 0.6804, 1.241" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07763, 0.0893, 0.1243, 0.2124, 0.4093, 0.7394", \
-            "0.1114, 0.123, 0.1581, 0.2465, 0.4432, 0.7717", \
-            "0.1857, 0.1994, 0.2364, 0.3258, 0.5235, 0.852", \
-            "0.3111, 0.333, 0.38, 0.4711, 0.6691, 0.9986", \
-            "0.3905, 0.4196, 0.481, 0.5806, 0.7799, 1.109" \
+            "0.08849, 0.1003, 0.1356, 0.2236, 0.421, 0.7512", \
+            "0.1497, 0.1632, 0.2002, 0.2889, 0.4871, 0.8156", \
+            "0.2524, 0.2721, 0.3164, 0.4072, 0.6051, 0.9338", \
+            "0.458, 0.4946, 0.5764, 0.7006, 0.911, 1.242", \
+            "0.5991, 0.6488, 0.7664, 0.9435, 1.196, 1.547" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01592, 0.02704, 0.06995, 0.188, 0.4552, 0.9003", \
-            "0.01605, 0.02723, 0.07001, 0.1883, 0.4553, 0.9002", \
-            "0.02303, 0.03296, 0.07329, 0.1894, 0.4553, 0.9004", \
-            "0.04661, 0.05719, 0.0894, 0.1955, 0.4592, 0.903", \
-            "0.06809, 0.08207, 0.1148, 0.2093, 0.464, 0.9056" \
+            "0.01653, 0.02757, 0.07022, 0.188, 0.4552, 0.9003", \
+            "0.02194, 0.03226, 0.07313, 0.1896, 0.4557, 0.9003", \
+            "0.03902, 0.04966, 0.0846, 0.1944, 0.4583, 0.9017", \
+            "0.08899, 0.1084, 0.1524, 0.2441, 0.4807, 0.9113", \
+            "0.1384, 0.1658, 0.2297, 0.3328, 0.5493, 0.9516" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281, 0.9429", \
-            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679, 0.9806", \
-            "0.2175, 0.2303, 0.273, 0.3846, 0.6356, 1.048", \
-            "0.3394, 0.3522, 0.395, 0.5063, 0.7561, 1.169", \
-            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436, 1.256" \
+            "0.1194, 0.1321, 0.1748, 0.2853, 0.5348, 0.9498", \
+            "0.158, 0.1708, 0.2136, 0.3253, 0.5745, 0.9872", \
+            "0.2324, 0.2452, 0.288, 0.3995, 0.65, 1.063", \
+            "0.3982, 0.411, 0.4537, 0.5647, 0.8136, 1.226", \
+            "0.5277, 0.5405, 0.5832, 0.6941, 0.9428, 1.356" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105, 1.21", \
-            "0.01757, 0.03231, 0.0912, 0.251, 0.6105, 1.21", \
-            "0.01759, 0.03228, 0.0912, 0.2508, 0.6107, 1.21", \
-            "0.01813, 0.03261, 0.09128, 0.2509, 0.6104, 1.21", \
-            "0.01894, 0.03307, 0.09137, 0.2511, 0.6106, 1.21" \
+            "0.0176, 0.03227, 0.09114, 0.2508, 0.6104, 1.21", \
+            "0.01757, 0.03228, 0.09122, 0.251, 0.6105, 1.21", \
+            "0.01764, 0.03234, 0.09122, 0.2509, 0.6107, 1.21", \
+            "0.0181, 0.03259, 0.09127, 0.251, 0.6107, 1.21", \
+            "0.01862, 0.03288, 0.09136, 0.251, 0.6106, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1224, 0.134, 0.1691, 0.2571, 0.4543, 0.7846", \
-            "0.1558, 0.1675, 0.2027, 0.292, 0.4905, 0.8191", \
-            "0.2241, 0.2358, 0.271, 0.3603, 0.559, 0.8877", \
-            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754, 1.004", \
-            "0.422, 0.4339, 0.4693, 0.5582, 0.756, 1.085" \
+            "0.125, 0.1367, 0.1717, 0.26, 0.4587, 0.7887", \
+            "0.1616, 0.1732, 0.2084, 0.2978, 0.4979, 0.8265", \
+            "0.2357, 0.2474, 0.2825, 0.3713, 0.5701, 0.8986", \
+            "0.3974, 0.4091, 0.4443, 0.533, 0.7307, 1.059", \
+            "0.5136, 0.5254, 0.5607, 0.649, 0.8469, 1.176" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01597, 0.02712, 0.06996, 0.188, 0.4551, 0.9002", \
-            "0.01598, 0.02715, 0.07003, 0.1881, 0.4555, 0.9003", \
-            "0.01605, 0.0272, 0.07009, 0.1884, 0.4554, 0.9004", \
-            "0.01652, 0.02755, 0.07024, 0.1882, 0.4555, 0.9004", \
-            "0.01723, 0.02811, 0.07041, 0.1884, 0.4554, 0.9004" \
+            "0.01601, 0.0271, 0.06997, 0.188, 0.4552, 0.9002", \
+            "0.01597, 0.02713, 0.06998, 0.1883, 0.4553, 0.9003", \
+            "0.01605, 0.02719, 0.07, 0.1883, 0.4552, 0.9003", \
+            "0.01644, 0.0275, 0.07018, 0.1883, 0.4554, 0.9003", \
+            "0.01685, 0.02777, 0.07033, 0.1884, 0.4555, 0.9004" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09146, 0.1042, 0.1469, 0.2571, 0.5043, 0.9173", \
-            "0.1236, 0.1364, 0.1791, 0.2902, 0.5388, 0.9516", \
-            "0.1853, 0.1983, 0.2411, 0.3523, 0.6017, 1.014", \
-            "0.2948, 0.3093, 0.3526, 0.4636, 0.712, 1.125", \
-            "0.3713, 0.3879, 0.4322, 0.5432, 0.7914, 1.204" \
+            "0.09559, 0.1084, 0.151, 0.2616, 0.5105, 0.9219", \
+            "0.1418, 0.1547, 0.1974, 0.3085, 0.5566, 0.9694", \
+            "0.2445, 0.2584, 0.3014, 0.412, 0.6596, 1.072", \
+            "0.5001, 0.5203, 0.5676, 0.6783, 0.9262, 1.338", \
+            "0.6321, 0.6583, 0.7147, 0.8268, 1.075, 1.487" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01745, 0.03219, 0.09112, 0.2508, 0.6104, 1.21", \
-            "0.01748, 0.03223, 0.09122, 0.2511, 0.6107, 1.21", \
-            "0.01887, 0.03308, 0.0914, 0.2511, 0.6105, 1.21", \
-            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104, 1.21", \
-            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108, 1.21" \
+            "0.01749, 0.03221, 0.09112, 0.2508, 0.6105, 1.21", \
+            "0.01821, 0.03267, 0.09128, 0.251, 0.6107, 1.21", \
+            "0.02248, 0.03545, 0.09213, 0.2511, 0.6106, 1.21", \
+            "0.03887, 0.05095, 0.09862, 0.2529, 0.6112, 1.21", \
+            "0.05338, 0.06805, 0.1112, 0.2561, 0.6123, 1.211" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08433, 0.09601, 0.131, 0.2189, 0.4158, 0.7448", \
-            "0.1168, 0.1285, 0.1636, 0.2525, 0.4505, 0.7791", \
-            "0.1769, 0.1887, 0.2241, 0.313, 0.5111, 0.8397", \
-            "0.2892, 0.3026, 0.3394, 0.4285, 0.6262, 0.9547", \
-            "0.3703, 0.3854, 0.4238, 0.5135, 0.7111, 1.04" \
+            "0.09029, 0.102, 0.1369, 0.225, 0.4227, 0.7534", \
+            "0.1384, 0.1502, 0.1853, 0.2737, 0.4727, 0.8013", \
+            "0.2411, 0.254, 0.2904, 0.3788, 0.5761, 0.9046", \
+            "0.4949, 0.513, 0.5548, 0.6447, 0.8423, 1.171", \
+            "0.6674, 0.6906, 0.7406, 0.8334, 1.031, 1.36" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01585, 0.02701, 0.06995, 0.188, 0.4551, 0.9003", \
-            "0.01591, 0.02712, 0.07005, 0.1882, 0.4553, 0.9004", \
-            "0.01698, 0.02793, 0.0703, 0.1881, 0.4553, 0.9003", \
-            "0.02183, 0.032, 0.0727, 0.1888, 0.4554, 0.9004", \
-            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558, 0.9005" \
+            "0.01592, 0.02704, 0.06995, 0.188, 0.4552, 0.9004", \
+            "0.01657, 0.02757, 0.07025, 0.1883, 0.4554, 0.9004", \
+            "0.02062, 0.03091, 0.07181, 0.1885, 0.4555, 0.9004", \
+            "0.03553, 0.04536, 0.08065, 0.1926, 0.4567, 0.9005", \
+            "0.04929, 0.06091, 0.09366, 0.1974, 0.4589, 0.902" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1151, 0.1278, 0.1705, 0.2809, 0.5281, 0.9429", \
-            "0.1498, 0.1626, 0.2055, 0.3174, 0.5679, 0.9806", \
-            "0.2175, 0.2303, 0.273, 0.3846, 0.6356, 1.048", \
-            "0.3394, 0.3522, 0.395, 0.5063, 0.7561, 1.169", \
-            "0.4275, 0.4404, 0.4832, 0.5944, 0.8436, 1.256" \
+            "0.1194, 0.1321, 0.1748, 0.2853, 0.5348, 0.9498", \
+            "0.158, 0.1708, 0.2136, 0.3253, 0.5745, 0.9872", \
+            "0.2445, 0.2584, 0.3014, 0.412, 0.6596, 1.072", \
+            "0.5001, 0.5203, 0.5676, 0.6783, 0.9262, 1.338", \
+            "0.6321, 0.6583, 0.7147, 0.8268, 1.075, 1.487" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01757, 0.03226, 0.09113, 0.2508, 0.6105, 1.21", \
-            "0.01757, 0.03231, 0.09122, 0.2511, 0.6107, 1.21", \
-            "0.01887, 0.03308, 0.0914, 0.2511, 0.6107, 1.21", \
-            "0.02432, 0.03684, 0.09264, 0.2513, 0.6104, 1.21", \
-            "0.03003, 0.04179, 0.09446, 0.2519, 0.6108, 1.21" \
+            "0.0176, 0.03227, 0.09114, 0.2508, 0.6105, 1.21", \
+            "0.01821, 0.03267, 0.09128, 0.251, 0.6107, 1.21", \
+            "0.02248, 0.03545, 0.09213, 0.2511, 0.6107, 1.21", \
+            "0.03887, 0.05095, 0.09862, 0.2529, 0.6112, 1.21", \
+            "0.05338, 0.06805, 0.1112, 0.2561, 0.6123, 1.211" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1224, 0.134, 0.1691, 0.2571, 0.4543, 0.7846", \
-            "0.1558, 0.1675, 0.2027, 0.292, 0.4905, 0.8191", \
-            "0.2241, 0.2358, 0.271, 0.3603, 0.559, 0.8877", \
-            "0.3408, 0.3525, 0.3878, 0.4768, 0.6754, 1.004", \
-            "0.422, 0.4339, 0.4693, 0.5582, 0.756, 1.085" \
+            "0.125, 0.1367, 0.1717, 0.26, 0.4587, 0.7887", \
+            "0.1616, 0.1732, 0.2084, 0.2978, 0.4979, 0.8265", \
+            "0.2411, 0.254, 0.2904, 0.3788, 0.5761, 0.9046", \
+            "0.4949, 0.513, 0.5548, 0.6447, 0.8423, 1.171", \
+            "0.6674, 0.6906, 0.7406, 0.8334, 1.031, 1.36" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01597, 0.02712, 0.06996, 0.188, 0.4551, 0.9003", \
-            "0.01598, 0.02715, 0.07005, 0.1882, 0.4555, 0.9004", \
-            "0.01698, 0.02793, 0.0703, 0.1884, 0.4554, 0.9004", \
-            "0.02183, 0.032, 0.0727, 0.1888, 0.4555, 0.9004", \
-            "0.02707, 0.03679, 0.07542, 0.1901, 0.4558, 0.9005" \
+            "0.01601, 0.0271, 0.06997, 0.188, 0.4552, 0.9004", \
+            "0.01657, 0.02757, 0.07025, 0.1883, 0.4554, 0.9004", \
+            "0.02062, 0.03091, 0.07181, 0.1885, 0.4555, 0.9004", \
+            "0.03553, 0.04536, 0.08065, 0.1926, 0.4567, 0.9005", \
+            "0.04929, 0.06091, 0.09366, 0.1974, 0.4589, 0.902" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0000578, 0.0001453, 0.0004031, 0.0005381, 0.0006167, 0.000658", \
-            "-0.0002474, -0.00008417, 0.0001488, 0.0001568, 0.0004235, 0.0004348", \
-            "0.000376, 0.0004501, 0.0006331, 0.0008557, 0.001134, 0.001181", \
-            "0.004382, 0.004297, 0.004315, 0.004444, 0.004602, 0.004692", \
-            "0.01012, 0.009866, 0.009713, 0.009746, 0.009858, 0.009952" \
+            "-0.0001023, 0.00008099, 0.0003496, 0.0005366, 0.0004715, 0.001291", \
+            "0.0001521, 0.00004588, 0.0001372, 0.0003778, 0.0006328, 0.0006591", \
+            "0.003219, 0.002809, 0.001906, 0.001566, 0.001705, 0.001769", \
+            "0.0141, 0.01369, 0.01306, 0.01177, 0.01064, 0.01054", \
+            "0.02793, 0.02738, 0.02657, 0.02571, 0.02441, 0.02362" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0148, 0.01504, 0.01527, 0.01532, 0.01531, 0.01465", \
-            "0.01465, 0.01486, 0.01508, 0.01496, 0.01492, 0.01483", \
-            "0.01519, 0.0153, 0.01554, 0.01574, 0.01596, 0.01591", \
-            "0.01904, 0.01897, 0.01904, 0.01922, 0.01936, 0.0194", \
-            "0.02474, 0.02449, 0.02438, 0.02447, 0.02462, 0.02471" \
+            "0.01475, 0.01498, 0.01522, 0.01527, 0.01526, 0.01577", \
+            "0.01457, 0.0148, 0.01505, 0.01522, 0.01534, 0.01526", \
+            "0.01394, 0.01452, 0.01591, 0.01639, 0.01648, 0.01645", \
+            "0.02124, 0.02117, 0.02166, 0.02361, 0.02528, 0.02539", \
+            "0.03524, 0.03499, 0.03487, 0.03556, 0.03752, 0.03862" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002418, 0.002622, 0.002888, 0.003025, 0.003249, 0.003137", \
-            "0.002296, 0.002466, 0.002704, 0.002675, 0.002905, 0.002916", \
-            "0.002948, 0.003025, 0.00321, 0.003426, 0.003712, 0.003756", \
-            "0.006972, 0.006888, 0.006906, 0.007037, 0.007192, 0.007282", \
-            "0.01272, 0.01246, 0.01231, 0.01234, 0.01245, 0.01255" \
+            "0.002371, 0.002556, 0.002831, 0.003001, 0.002871, 0.003758", \
+            "0.00249, 0.002501, 0.002676, 0.00291, 0.003139, 0.003162", \
+            "0.004873, 0.004653, 0.004273, 0.004218, 0.004368, 0.004434", \
+            "0.01584, 0.01548, 0.01507, 0.01443, 0.01395, 0.01397", \
+            "0.03087, 0.03035, 0.02957, 0.02894, 0.02829, 0.02795" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01213, 0.01238, 0.01261, 0.01267, 0.01254, 0.01191", \
-            "0.01199, 0.0122, 0.01243, 0.01235, 0.01228, 0.0122", \
-            "0.01255, 0.01266, 0.0129, 0.01309, 0.01332, 0.01327", \
-            "0.01642, 0.01635, 0.01642, 0.0166, 0.01674, 0.01678", \
-            "0.02213, 0.02188, 0.02176, 0.02186, 0.02201, 0.0221" \
+            "0.01207, 0.0123, 0.01255, 0.0126, 0.01266, 0.01306", \
+            "0.01192, 0.01212, 0.0124, 0.01256, 0.0127, 0.01261", \
+            "0.0119, 0.01235, 0.01342, 0.01383, 0.01393, 0.01389", \
+            "0.02058, 0.02044, 0.02074, 0.02222, 0.02353, 0.02364", \
+            "0.03592, 0.03561, 0.03528, 0.03567, 0.03711, 0.03793" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002418, 0.002615, 0.00287, 0.002975, 0.002856, 0.004054", \
-            "0.002083, 0.002285, 0.002566, 0.00297, 0.002777, 0.002778", \
-            "0.002306, 0.002501, 0.002757, 0.002786, 0.003325, 0.003341", \
-            "0.004734, 0.004907, 0.005158, 0.005257, 0.004796, 0.004797", \
-            "0.008682, 0.008838, 0.009094, 0.009306, 0.009446, 0.009456" \
+            "0.002521, 0.002718, 0.002977, 0.003136, 0.00303, 0.002991", \
+            "0.002098, 0.002297, 0.002554, 0.002475, 0.002216, 0.002218", \
+            "0.002271, 0.002457, 0.002702, 0.002618, 0.003346, 0.003352", \
+            "0.005075, 0.005229, 0.00543, 0.005539, 0.005877, 0.005912", \
+            "0.009262, 0.009407, 0.009618, 0.009676, 0.01002, 0.01008" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02253, 0.02276, 0.02299, 0.02303, 0.02288, 0.02347", \
-            "0.02228, 0.02252, 0.02274, 0.02288, 0.02215, 0.02209", \
-            "0.02259, 0.02282, 0.02306, 0.02312, 0.02367, 0.02361", \
-            "0.02506, 0.02527, 0.02553, 0.02562, 0.02589, 0.0259", \
-            "0.02901, 0.0292, 0.02947, 0.0295, 0.02944, 0.02932" \
+            "0.02262, 0.02286, 0.02309, 0.02316, 0.02314, 0.02278", \
+            "0.02229, 0.02252, 0.02276, 0.02272, 0.02286, 0.02277", \
+            "0.0225, 0.02274, 0.02298, 0.02313, 0.02371, 0.02364", \
+            "0.02509, 0.02534, 0.0257, 0.02596, 0.02632, 0.0254", \
+            "0.02931, 0.02954, 0.0299, 0.03028, 0.03066, 0.03068" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0114, 0.01161, 0.01187, 0.01195, 0.01212, 0.01135", \
-            "0.01098, 0.01118, 0.01143, 0.01123, 0.01149, 0.01154", \
-            "0.01123, 0.01139, 0.01164, 0.01176, 0.01194, 0.01193", \
-            "0.01406, 0.01416, 0.01438, 0.01454, 0.01476, 0.01479", \
-            "0.01856, 0.01862, 0.0188, 0.01897, 0.01908, 0.01907" \
+            "0.01143, 0.01164, 0.0119, 0.01196, 0.01191, 0.0126", \
+            "0.0109, 0.01108, 0.01134, 0.01171, 0.01109, 0.01106", \
+            "0.01143, 0.01166, 0.01198, 0.01215, 0.01204, 0.01206", \
+            "0.01885, 0.01906, 0.0198, 0.02059, 0.02084, 0.02086", \
+            "0.03217, 0.03221, 0.03261, 0.03347, 0.03404, 0.03416" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01049, 0.01075, 0.01097, 0.01102, 0.011, 0.01068", \
-            "0.009969, 0.01021, 0.01045, 0.01027, 0.01041, 0.01042", \
-            "0.01016, 0.01036, 0.01063, 0.01074, 0.01077, 0.01078", \
-            "0.01294, 0.01308, 0.01334, 0.01356, 0.01375, 0.01378", \
-            "0.01741, 0.0175, 0.01773, 0.01793, 0.01799, 0.01803" \
+            "0.01051, 0.01076, 0.01099, 0.01118, 0.01101, 0.01139", \
+            "0.009896, 0.01011, 0.01038, 0.01046, 0.01013, 0.01014", \
+            "0.0108, 0.0109, 0.01111, 0.01129, 0.01131, 0.01133", \
+            "0.01965, 0.01961, 0.0196, 0.0196, 0.01966, 0.01971", \
+            "0.03259, 0.03249, 0.03247, 0.03246, 0.03245, 0.03249" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00691, 0.007112, 0.007371, 0.007462, 0.007488, 0.007703", \
-            "0.006532, 0.006733, 0.006997, 0.007102, 0.007133, 0.00716", \
-            "0.006767, 0.006946, 0.007199, 0.007272, 0.007632, 0.007637", \
-            "0.009399, 0.009536, 0.00977, 0.009897, 0.009776, 0.009792", \
-            "0.01362, 0.01373, 0.01395, 0.01414, 0.01426, 0.01427" \
+            "0.006976, 0.007179, 0.007438, 0.007548, 0.007469, 0.007795", \
+            "0.006501, 0.006691, 0.006947, 0.007092, 0.006651, 0.006641", \
+            "0.006852, 0.00706, 0.007342, 0.007385, 0.007691, 0.007706", \
+            "0.01196, 0.01214, 0.01262, 0.01307, 0.01336, 0.01338", \
+            "0.02072, 0.02081, 0.02111, 0.02157, 0.02203, 0.02212" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01651, 0.01676, 0.01698, 0.01702, 0.01694, 0.01707", \
-            "0.01613, 0.01636, 0.0166, 0.01657, 0.01628, 0.01625", \
-            "0.01637, 0.01659, 0.01684, 0.01693, 0.01722, 0.0172", \
-            "0.019, 0.01917, 0.01943, 0.01959, 0.01982, 0.01984", \
-            "0.02321, 0.02335, 0.0236, 0.02372, 0.02372, 0.02367" \
+            "0.01657, 0.01681, 0.01704, 0.01717, 0.01708, 0.01709", \
+            "0.01609, 0.01632, 0.01657, 0.01659, 0.0165, 0.01645", \
+            "0.01665, 0.01682, 0.01705, 0.01721, 0.01751, 0.01749", \
+            "0.02237, 0.02248, 0.02265, 0.02278, 0.02299, 0.02256", \
+            "0.03095, 0.03101, 0.03119, 0.03137, 0.03155, 0.03159" \
           );
         }
       }
@@ -470,31 +470,31 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006104;
-      rise_capacitance : 0.006105;
-      rise_capacitance_range (0.002228, 0.009981);
-      fall_capacitance : 0.006104;
-      fall_capacitance_range (0.002228, 0.00998);
+      capacitance : 0.0061;
+      rise_capacitance : 0.006099;
+      rise_capacitance_range (0.002228, 0.009969);
+      fall_capacitance : 0.006101;
+      fall_capacitance_range (0.002228, 0.009974);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006648");
+          values ("-0.0006652");
         }
         fall_power (scalar) {
-          values ("0.0006646");
+          values ("0.0006642");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006352;
-      rise_capacitance : 0.006352;
-      rise_capacitance_range (0.002338, 0.01037);
-      fall_capacitance : 0.006352;
-      fall_capacitance_range (0.002338, 0.01036);
+      capacitance : 0.006344;
+      rise_capacitance : 0.006343;
+      rise_capacitance_range (0.002338, 0.01035);
+      fall_capacitance : 0.006345;
+      fall_capacitance_range (0.002338, 0.01035);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001779");
+          values ("-0.00178");
         }
         fall_power (scalar) {
           values ("0.001779");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006597;
-      rise_capacitance : 0.006597;
-      rise_capacitance_range (0.005464, 0.007725);
-      fall_capacitance : 0.006597;
-      fall_capacitance_range (0.005465, 0.007726);
+      capacitance : 0.006602;
+      rise_capacitance : 0.006614;
+      rise_capacitance_range (0.00548, 0.007759);
+      fall_capacitance : 0.00659;
+      fall_capacitance_range (0.00545, 0.007725);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001307");
+          values ("-0.001287");
         }
         fall_power (scalar) {
-          values ("0.009323");
+          values ("0.009317");
         }
       }
     }

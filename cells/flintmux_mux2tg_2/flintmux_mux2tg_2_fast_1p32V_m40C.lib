@@ -98,44 +98,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06023, 0.0697, 0.09764, 0.168, 0.325, 0.5874", \
-            "0.09251, 0.102, 0.1299, 0.2002, 0.3557, 0.6177", \
-            "0.1519, 0.1647, 0.1948, 0.2652, 0.4228, 0.6845", \
-            "0.2548, 0.2742, 0.3176, 0.392, 0.5491, 0.8106", \
-            "0.3309, 0.3539, 0.4089, 0.4953, 0.656, 0.9191" \
+            "0.07238, 0.08217, 0.1103, 0.1806, 0.3378, 0.6007", \
+            "0.1204, 0.1325, 0.1622, 0.2326, 0.39, 0.6518", \
+            "0.1971, 0.2143, 0.2527, 0.3253, 0.482, 0.7436", \
+            "0.3688, 0.3949, 0.4602, 0.5652, 0.7367, 1.003", \
+            "0.5262, 0.5585, 0.6444, 0.7891, 1, 1.287" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01316, 0.02215, 0.05877, 0.1607, 0.3912, 0.7754", \
-            "0.01401, 0.02275, 0.05896, 0.1608, 0.3916, 0.7755", \
-            "0.02363, 0.03181, 0.0629, 0.1617, 0.3915, 0.7756", \
-            "0.04656, 0.05775, 0.08653, 0.171, 0.3948, 0.777", \
-            "0.06686, 0.07984, 0.1141, 0.191, 0.4047, 0.7827" \
+            "0.01427, 0.02306, 0.0591, 0.1608, 0.3912, 0.7755", \
+            "0.02082, 0.02927, 0.06199, 0.1617, 0.3918, 0.7756", \
+            "0.03624, 0.04685, 0.07614, 0.1666, 0.3933, 0.7763", \
+            "0.07943, 0.09493, 0.1375, 0.2193, 0.4215, 0.7896", \
+            "0.1236, 0.1427, 0.1989, 0.2988, 0.4894, 0.8365" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06384, 0.07304, 0.09796, 0.1573, 0.2886, 0.5093", \
-            "0.0932, 0.1024, 0.1274, 0.1867, 0.3176, 0.5367", \
-            "0.1476, 0.1595, 0.1872, 0.2474, 0.3797, 0.5988", \
-            "0.2332, 0.2508, 0.29, 0.3558, 0.4882, 0.7072", \
-            "0.2863, 0.3076, 0.3572, 0.4344, 0.5718, 0.7931" \
+            "0.07548, 0.0849, 0.1101, 0.1694, 0.3013, 0.5224", \
+            "0.1237, 0.1349, 0.162, 0.222, 0.3543, 0.5733", \
+            "0.1939, 0.2097, 0.2448, 0.3083, 0.4403, 0.6594", \
+            "0.3292, 0.3539, 0.4141, 0.5094, 0.6602, 0.8861", \
+            "0.3966, 0.4278, 0.5085, 0.6412, 0.8321, 1.083" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01284, 0.02054, 0.04931, 0.1294, 0.3123, 0.6176", \
-            "0.01341, 0.02101, 0.04955, 0.1296, 0.3127, 0.6175", \
-            "0.02245, 0.02957, 0.0547, 0.1315, 0.3132, 0.6176", \
-            "0.04493, 0.05394, 0.07747, 0.1432, 0.3178, 0.6203", \
-            "0.06512, 0.07567, 0.1032, 0.1639, 0.3302, 0.6278" \
+            "0.01368, 0.02124, 0.04969, 0.1295, 0.3123, 0.6175", \
+            "0.01962, 0.02696, 0.05331, 0.1312, 0.3133, 0.6177", \
+            "0.03519, 0.04386, 0.06796, 0.1379, 0.3158, 0.619", \
+            "0.0791, 0.09223, 0.1271, 0.1934, 0.3511, 0.6378", \
+            "0.1239, 0.1409, 0.1879, 0.2699, 0.4233, 0.6949" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06331, 0.07278, 0.1007, 0.1711, 0.3282, 0.5908", \
-            "0.0942, 0.1037, 0.1316, 0.2019, 0.3574, 0.6194", \
-            "0.1534, 0.1662, 0.1963, 0.2668, 0.4244, 0.6861", \
-            "0.2561, 0.2754, 0.3188, 0.3933, 0.5504, 0.812", \
-            "0.3319, 0.355, 0.4099, 0.4963, 0.6571, 0.9203" \
+            "0.07544, 0.08525, 0.1134, 0.1837, 0.341, 0.6046", \
+            "0.1234, 0.1357, 0.1656, 0.2362, 0.3933, 0.6551", \
+            "0.2038, 0.2215, 0.2616, 0.3351, 0.4917, 0.7533", \
+            "0.3933, 0.4208, 0.4903, 0.603, 0.7799, 1.048", \
+            "0.5678, 0.6022, 0.6941, 0.8506, 1.076, 1.37" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01314, 0.02216, 0.05877, 0.1607, 0.3912, 0.7754", \
-            "0.01387, 0.02269, 0.05895, 0.1607, 0.3916, 0.7755", \
-            "0.02351, 0.03171, 0.06294, 0.1618, 0.3914, 0.7756", \
-            "0.04653, 0.05772, 0.08649, 0.171, 0.395, 0.7773", \
-            "0.06681, 0.07989, 0.1141, 0.191, 0.4048, 0.7829" \
+            "0.01439, 0.02315, 0.05915, 0.1607, 0.3912, 0.7755", \
+            "0.02127, 0.02984, 0.06239, 0.1619, 0.3919, 0.7756", \
+            "0.03787, 0.04889, 0.07881, 0.168, 0.3937, 0.7765", \
+            "0.08482, 0.1014, 0.147, 0.2315, 0.429, 0.7927", \
+            "0.1321, 0.153, 0.2139, 0.3214, 0.512, 0.8503" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06111, 0.07033, 0.09525, 0.1546, 0.2857, 0.5058", \
-            "0.09236, 0.1016, 0.1265, 0.1859, 0.3168, 0.536", \
-            "0.1472, 0.1592, 0.187, 0.2473, 0.3797, 0.5988", \
-            "0.2334, 0.251, 0.2902, 0.3561, 0.4886, 0.7078", \
-            "0.2867, 0.3079, 0.3575, 0.4348, 0.5722, 0.7937" \
+            "0.07272, 0.08217, 0.1074, 0.1667, 0.2985, 0.5191", \
+            "0.1232, 0.1345, 0.1619, 0.222, 0.3542, 0.5733", \
+            "0.1989, 0.2152, 0.2516, 0.3162, 0.4483, 0.6675", \
+            "0.3486, 0.3747, 0.439, 0.5414, 0.6978, 0.9262", \
+            "0.4013, 0.4345, 0.5211, 0.6647, 0.8696, 1.129" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01281, 0.02051, 0.0493, 0.1294, 0.3123, 0.6176", \
-            "0.01345, 0.02101, 0.04952, 0.1296, 0.3127, 0.6175", \
-            "0.02252, 0.02963, 0.05485, 0.1317, 0.3133, 0.6176", \
-            "0.04494, 0.05396, 0.07748, 0.1431, 0.318, 0.6206", \
-            "0.06512, 0.07568, 0.1032, 0.164, 0.3306, 0.628" \
+            "0.01369, 0.02128, 0.04973, 0.1295, 0.3123, 0.6175", \
+            "0.02003, 0.02741, 0.05372, 0.1315, 0.3135, 0.6177", \
+            "0.0368, 0.04581, 0.07028, 0.1396, 0.3165, 0.6194", \
+            "0.08455, 0.09872, 0.1361, 0.2049, 0.3598, 0.6419", \
+            "0.1326, 0.1513, 0.2025, 0.2909, 0.4452, 0.7104" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08457, 0.09403, 0.122, 0.1923, 0.3497, 0.6125", \
-            "0.1149, 0.1244, 0.1524, 0.2236, 0.3815, 0.6434", \
-            "0.1607, 0.1701, 0.1982, 0.2692, 0.4286, 0.6904", \
-            "0.2414, 0.251, 0.2791, 0.3499, 0.5101, 0.7719", \
-            "0.2993, 0.309, 0.3371, 0.4079, 0.567, 0.8288" \
+            "0.08809, 0.09756, 0.1255, 0.1959, 0.3542, 0.6179", \
+            "0.1195, 0.129, 0.157, 0.2281, 0.3888, 0.6508", \
+            "0.174, 0.1835, 0.2115, 0.2822, 0.4424, 0.7044", \
+            "0.2866, 0.2961, 0.3241, 0.3947, 0.552, 0.8138", \
+            "0.3538, 0.3634, 0.3914, 0.462, 0.6193, 0.8813" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01318, 0.02217, 0.05877, 0.1607, 0.3912, 0.7754", \
-            "0.01312, 0.02221, 0.05881, 0.1608, 0.3914, 0.7756", \
-            "0.01317, 0.02226, 0.05879, 0.1608, 0.3913, 0.7756", \
-            "0.01375, 0.02268, 0.05899, 0.1608, 0.3914, 0.7755", \
-            "0.01451, 0.0232, 0.05914, 0.161, 0.3914, 0.7754" \
+            "0.01317, 0.02216, 0.05876, 0.1607, 0.3912, 0.7755", \
+            "0.01309, 0.02221, 0.05884, 0.1608, 0.3915, 0.7755", \
+            "0.01319, 0.02223, 0.05884, 0.1607, 0.3915, 0.7756", \
+            "0.0136, 0.02257, 0.05888, 0.1609, 0.3915, 0.7755", \
+            "0.01396, 0.02282, 0.05904, 0.1609, 0.3916, 0.7756" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08947, 0.09867, 0.1236, 0.1829, 0.3149, 0.5362", \
-            "0.1192, 0.1284, 0.1534, 0.2131, 0.3453, 0.5645", \
-            "0.1636, 0.1728, 0.1978, 0.2577, 0.3914, 0.6106", \
-            "0.2376, 0.2469, 0.272, 0.3318, 0.4657, 0.685", \
-            "0.288, 0.2974, 0.3226, 0.3824, 0.5158, 0.735" \
+            "0.09197, 0.1012, 0.1261, 0.1856, 0.3183, 0.5399", \
+            "0.1224, 0.1316, 0.1566, 0.2167, 0.3509, 0.57", \
+            "0.1752, 0.1844, 0.2094, 0.269, 0.401, 0.6202", \
+            "0.2785, 0.2877, 0.3127, 0.3722, 0.5047, 0.7239", \
+            "0.3182, 0.3275, 0.3525, 0.412, 0.5437, 0.7628" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01286, 0.02054, 0.0493, 0.1294, 0.3123, 0.6176", \
-            "0.01282, 0.02057, 0.04941, 0.1296, 0.3126, 0.6174", \
-            "0.01287, 0.02065, 0.04944, 0.1295, 0.3127, 0.6175", \
-            "0.01326, 0.02096, 0.04956, 0.1295, 0.3126, 0.6175", \
-            "0.01386, 0.02145, 0.04982, 0.1296, 0.3127, 0.6176" \
+            "0.01285, 0.02055, 0.0493, 0.1294, 0.3123, 0.6176", \
+            "0.01279, 0.02056, 0.04941, 0.1295, 0.3128, 0.6176", \
+            "0.01287, 0.02064, 0.0494, 0.1295, 0.3128, 0.6176", \
+            "0.01311, 0.02085, 0.04944, 0.1296, 0.3125, 0.6175", \
+            "0.01335, 0.02103, 0.04957, 0.1297, 0.3129, 0.6177" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06825, 0.07773, 0.1057, 0.1759, 0.3332, 0.5954", \
-            "0.09544, 0.1049, 0.1329, 0.2035, 0.3609, 0.6227", \
-            "0.1365, 0.1463, 0.1745, 0.2452, 0.4036, 0.6654", \
-            "0.209, 0.2204, 0.2494, 0.3201, 0.4779, 0.7401", \
-            "0.259, 0.2721, 0.3029, 0.3735, 0.5312, 0.793" \
+            "0.07262, 0.08208, 0.11, 0.1804, 0.3384, 0.6044", \
+            "0.1117, 0.1214, 0.1494, 0.2198, 0.378, 0.6399", \
+            "0.1944, 0.2055, 0.2343, 0.3047, 0.4609, 0.7227", \
+            "0.3537, 0.3696, 0.4049, 0.4758, 0.6331, 0.8946", \
+            "0.4157, 0.435, 0.4783, 0.5533, 0.7104, 0.9718" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01307, 0.0221, 0.05876, 0.1607, 0.3912, 0.7755", \
-            "0.01322, 0.02227, 0.0588, 0.1608, 0.3915, 0.7755", \
-            "0.01461, 0.02333, 0.05916, 0.1607, 0.3915, 0.7755", \
-            "0.0193, 0.02752, 0.06098, 0.1613, 0.3916, 0.7754", \
-            "0.02381, 0.0324, 0.06357, 0.162, 0.3918, 0.7756" \
+            "0.01313, 0.02214, 0.05877, 0.1607, 0.3911, 0.7755", \
+            "0.01403, 0.02284, 0.05906, 0.1609, 0.3915, 0.7756", \
+            "0.01859, 0.02674, 0.06051, 0.1612, 0.3914, 0.7755", \
+            "0.0323, 0.042, 0.07061, 0.164, 0.3923, 0.7757", \
+            "0.04457, 0.05603, 0.08551, 0.1706, 0.3938, 0.7765" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.066, 0.07523, 0.1001, 0.1594, 0.2911, 0.5112", \
-            "0.09271, 0.1019, 0.1269, 0.1866, 0.318, 0.5372", \
-            "0.1342, 0.1436, 0.1688, 0.2285, 0.3615, 0.5807", \
-            "0.2117, 0.2224, 0.2489, 0.3089, 0.4416, 0.6607", \
-            "0.2679, 0.2801, 0.3083, 0.3688, 0.5011, 0.7203" \
+            "0.0713, 0.08052, 0.1054, 0.1647, 0.2971, 0.5192", \
+            "0.1113, 0.1206, 0.1457, 0.2052, 0.3387, 0.5579", \
+            "0.1946, 0.2052, 0.2314, 0.2909, 0.4217, 0.6409", \
+            "0.3746, 0.3893, 0.4216, 0.4832, 0.6152, 0.834", \
+            "0.4766, 0.4942, 0.5337, 0.6, 0.7323, 0.9513" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01278, 0.0205, 0.04929, 0.1294, 0.3123, 0.6175", \
-            "0.01286, 0.02064, 0.04942, 0.1296, 0.3127, 0.6174", \
-            "0.01384, 0.02142, 0.04981, 0.1297, 0.3127, 0.6176", \
-            "0.01827, 0.02548, 0.05215, 0.1303, 0.3127, 0.6174", \
-            "0.02282, 0.03013, 0.0553, 0.1318, 0.3129, 0.6175" \
+            "0.01282, 0.02053, 0.0493, 0.1294, 0.3123, 0.6175", \
+            "0.01346, 0.02111, 0.04955, 0.1296, 0.3126, 0.6175", \
+            "0.01777, 0.0249, 0.05168, 0.1302, 0.3126, 0.6175", \
+            "0.03125, 0.03926, 0.06261, 0.1348, 0.3145, 0.6181", \
+            "0.04329, 0.0526, 0.07678, 0.1428, 0.3172, 0.6195" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08457, 0.09403, 0.122, 0.1923, 0.3497, 0.6125", \
-            "0.1149, 0.1244, 0.1524, 0.2236, 0.3815, 0.6434", \
-            "0.1607, 0.1701, 0.1982, 0.2692, 0.4286, 0.6904", \
-            "0.2414, 0.251, 0.2791, 0.3499, 0.5101, 0.7719", \
-            "0.2993, 0.309, 0.3371, 0.4079, 0.567, 0.8288" \
+            "0.08809, 0.09756, 0.1255, 0.1959, 0.3542, 0.6179", \
+            "0.1195, 0.129, 0.157, 0.2281, 0.3888, 0.6508", \
+            "0.1944, 0.2055, 0.2343, 0.3047, 0.4609, 0.7227", \
+            "0.3537, 0.3696, 0.4049, 0.4758, 0.6331, 0.8946", \
+            "0.4157, 0.435, 0.4783, 0.5533, 0.7104, 0.9718" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01318, 0.02217, 0.05877, 0.1607, 0.3912, 0.7755", \
-            "0.01322, 0.02227, 0.05881, 0.1608, 0.3915, 0.7756", \
-            "0.01461, 0.02333, 0.05916, 0.1608, 0.3915, 0.7756", \
-            "0.0193, 0.02752, 0.06098, 0.1613, 0.3916, 0.7755", \
-            "0.02381, 0.0324, 0.06357, 0.162, 0.3918, 0.7756" \
+            "0.01317, 0.02216, 0.05877, 0.1607, 0.3912, 0.7755", \
+            "0.01403, 0.02284, 0.05906, 0.1609, 0.3915, 0.7756", \
+            "0.01859, 0.02674, 0.06051, 0.1612, 0.3915, 0.7756", \
+            "0.0323, 0.042, 0.07061, 0.164, 0.3923, 0.7757", \
+            "0.04457, 0.05603, 0.08551, 0.1706, 0.3938, 0.7765" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08947, 0.09867, 0.1236, 0.1829, 0.3149, 0.5362", \
-            "0.1192, 0.1284, 0.1534, 0.2131, 0.3453, 0.5645", \
-            "0.1636, 0.1728, 0.1978, 0.2577, 0.3914, 0.6106", \
-            "0.2376, 0.2469, 0.272, 0.3318, 0.4657, 0.685", \
-            "0.288, 0.2974, 0.3226, 0.3824, 0.5158, 0.735" \
+            "0.09197, 0.1012, 0.1261, 0.1856, 0.3183, 0.5399", \
+            "0.1224, 0.1316, 0.1566, 0.2167, 0.3509, 0.57", \
+            "0.1946, 0.2052, 0.2314, 0.2909, 0.4217, 0.6409", \
+            "0.3746, 0.3893, 0.4216, 0.4832, 0.6152, 0.834", \
+            "0.4766, 0.4942, 0.5337, 0.6, 0.7323, 0.9513" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01286, 0.02054, 0.0493, 0.1294, 0.3123, 0.6176", \
-            "0.01286, 0.02064, 0.04942, 0.1296, 0.3127, 0.6174", \
-            "0.01384, 0.02142, 0.04981, 0.1297, 0.3127, 0.6176", \
-            "0.01827, 0.02548, 0.05215, 0.1303, 0.3127, 0.6175", \
-            "0.02282, 0.03013, 0.0553, 0.1318, 0.3129, 0.6176" \
+            "0.01285, 0.02055, 0.0493, 0.1294, 0.3123, 0.6176", \
+            "0.01346, 0.02111, 0.04955, 0.1296, 0.3128, 0.6176", \
+            "0.01777, 0.0249, 0.05168, 0.1302, 0.3128, 0.6176", \
+            "0.03125, 0.03926, 0.06261, 0.1348, 0.3145, 0.6181", \
+            "0.04329, 0.0526, 0.07678, 0.1428, 0.3172, 0.6195" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.005109, 0.005518, 0.006199, 0.006562, 0.00691, 0.006672", \
-            "0.005189, 0.00541, 0.005923, 0.006298, 0.0065, 0.00656", \
-            "0.008005, 0.007729, 0.007807, 0.008182, 0.008438, 0.008579", \
-            "0.02205, 0.0205, 0.01937, 0.01907, 0.01914, 0.01929", \
-            "0.04105, 0.03858, 0.0361, 0.03498, 0.03466, 0.03464" \
+            "0.005116, 0.005419, 0.006068, 0.006492, 0.006777, 0.006667", \
+            "0.006504, 0.006158, 0.006186, 0.006657, 0.006941, 0.007031", \
+            "0.01506, 0.01374, 0.01227, 0.01134, 0.01151, 0.01168", \
+            "0.04784, 0.04609, 0.04353, 0.04118, 0.03887, 0.03798", \
+            "0.09011, 0.08874, 0.08556, 0.08208, 0.07891, 0.07668" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02349, 0.02401, 0.02473, 0.025, 0.02501, 0.02363", \
-            "0.0236, 0.02393, 0.02457, 0.02487, 0.02478, 0.02456", \
-            "0.02637, 0.02612, 0.02637, 0.02684, 0.02703, 0.02694", \
-            "0.04048, 0.03885, 0.03779, 0.0377, 0.03797, 0.03809", \
-            "0.05957, 0.05705, 0.05449, 0.05361, 0.05352, 0.0536" \
+            "0.02347, 0.02389, 0.0246, 0.02495, 0.02504, 0.02516", \
+            "0.02389, 0.02409, 0.02471, 0.02519, 0.0254, 0.02522", \
+            "0.02752, 0.02703, 0.02808, 0.02955, 0.02985, 0.02975", \
+            "0.05628, 0.05488, 0.05302, 0.05332, 0.05547, 0.05624", \
+            "0.09858, 0.09757, 0.09482, 0.09258, 0.09244, 0.09368" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008376, 0.008788, 0.00949, 0.009867, 0.01028, 0.01011", \
-            "0.008499, 0.008734, 0.009264, 0.009629, 0.009811, 0.009861", \
-            "0.01134, 0.01107, 0.01115, 0.01153, 0.01181, 0.01195", \
-            "0.02539, 0.02385, 0.02272, 0.02242, 0.0225, 0.02264", \
-            "0.0444, 0.04194, 0.03946, 0.03833, 0.03801, 0.03799" \
+            "0.008382, 0.008687, 0.009351, 0.009779, 0.01005, 0.01174", \
+            "0.009514, 0.009299, 0.009491, 0.009981, 0.01024, 0.01033", \
+            "0.01752, 0.01633, 0.01535, 0.015, 0.01528, 0.01546", \
+            "0.05225, 0.05077, 0.0482, 0.04615, 0.04465, 0.04416", \
+            "0.09868, 0.09785, 0.09473, 0.0907, 0.08759, 0.08581" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02008, 0.02063, 0.02135, 0.02162, 0.02165, 0.02117", \
-            "0.0202, 0.02052, 0.02117, 0.02148, 0.02142, 0.02123", \
-            "0.02299, 0.02274, 0.02299, 0.02347, 0.02364, 0.02355", \
-            "0.03711, 0.03548, 0.03443, 0.03434, 0.03461, 0.03472", \
-            "0.05621, 0.05369, 0.05113, 0.05026, 0.05015, 0.05024" \
+            "0.02005, 0.02048, 0.02121, 0.02155, 0.02167, 0.02156", \
+            "0.02058, 0.02072, 0.02131, 0.0218, 0.02205, 0.02186", \
+            "0.02534, 0.02469, 0.02538, 0.02655, 0.02684, 0.02676", \
+            "0.05757, 0.05627, 0.05412, 0.05376, 0.05522, 0.05571", \
+            "0.1041, 0.1035, 0.1007, 0.09739, 0.09631, 0.0968" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007999, 0.008403, 0.009078, 0.009403, 0.00959, 0.009691", \
-            "0.007842, 0.008249, 0.00891, 0.009276, 0.009528, 0.009581", \
-            "0.009288, 0.009677, 0.01035, 0.01078, 0.01091, 0.01096", \
-            "0.01781, 0.01812, 0.01875, 0.01934, 0.01887, 0.0189", \
-            "0.03032, 0.03057, 0.03115, 0.03171, 0.03078, 0.03081" \
+            "0.008091, 0.008491, 0.009169, 0.009559, 0.009574, 0.009724", \
+            "0.007798, 0.008209, 0.008881, 0.009379, 0.009132, 0.00922", \
+            "0.009355, 0.009729, 0.01037, 0.01089, 0.01233, 0.01236", \
+            "0.01818, 0.01848, 0.01905, 0.01957, 0.01811, 0.01826", \
+            "0.03036, 0.03063, 0.0312, 0.03142, 0.03218, 0.03239" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03318, 0.03369, 0.03439, 0.03464, 0.03477, 0.0341", \
-            "0.03321, 0.03372, 0.03441, 0.03463, 0.03408, 0.03387", \
-            "0.03484, 0.03533, 0.03605, 0.0364, 0.03538, 0.03522", \
-            "0.04354, 0.04395, 0.04465, 0.04501, 0.04606, 0.04439", \
-            "0.05613, 0.05647, 0.05715, 0.05766, 0.05698, 0.05801" \
+            "0.03328, 0.03379, 0.03449, 0.03482, 0.03476, 0.03527", \
+            "0.03313, 0.03364, 0.03435, 0.03469, 0.03448, 0.03426", \
+            "0.03472, 0.03522, 0.03596, 0.03639, 0.03599, 0.03584", \
+            "0.04339, 0.04387, 0.04471, 0.04531, 0.04431, 0.04428", \
+            "0.05588, 0.0563, 0.05709, 0.05771, 0.05752, 0.05752" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01936, 0.0198, 0.02049, 0.0208, 0.02068, 0.02091", \
-            "0.01917, 0.01956, 0.02019, 0.0204, 0.0206, 0.02066", \
-            "0.02097, 0.02122, 0.02181, 0.02218, 0.02175, 0.02188", \
-            "0.03083, 0.03081, 0.03116, 0.03159, 0.03207, 0.03244", \
-            "0.04494, 0.04469, 0.04482, 0.04525, 0.04558, 0.04598" \
+            "0.01935, 0.01977, 0.02045, 0.02078, 0.02085, 0.02111", \
+            "0.01923, 0.01953, 0.02017, 0.02057, 0.02113, 0.0212", \
+            "0.02347, 0.02365, 0.02429, 0.02486, 0.0258, 0.02587", \
+            "0.0493, 0.04875, 0.04902, 0.05014, 0.05096, 0.05115", \
+            "0.08728, 0.08601, 0.08535, 0.08586, 0.08692, 0.08745" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01784, 0.0184, 0.01911, 0.01938, 0.01961, 0.01951", \
-            "0.01749, 0.01799, 0.0187, 0.01884, 0.01855, 0.01858", \
-            "0.01914, 0.0195, 0.02019, 0.02063, 0.02047, 0.02053", \
-            "0.02891, 0.02895, 0.02944, 0.02995, 0.03018, 0.03026", \
-            "0.04303, 0.04279, 0.04306, 0.04354, 0.04387, 0.04398" \
+            "0.01782, 0.01835, 0.01907, 0.01943, 0.01967, 0.02001", \
+            "0.01765, 0.01804, 0.01876, 0.01929, 0.01991, 0.01998", \
+            "0.02273, 0.02273, 0.02313, 0.02359, 0.02407, 0.02415", \
+            "0.05031, 0.04948, 0.04915, 0.04918, 0.04932, 0.04944", \
+            "0.08789, 0.08639, 0.08542, 0.08523, 0.0852, 0.08523" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01368, 0.0141, 0.01478, 0.0151, 0.01514, 0.0153", \
-            "0.01351, 0.0139, 0.01455, 0.01484, 0.01506, 0.01512", \
-            "0.01513, 0.01545, 0.01608, 0.01648, 0.01633, 0.01642", \
-            "0.02432, 0.02446, 0.02495, 0.02546, 0.02547, 0.02567", \
-            "0.03763, 0.03763, 0.03799, 0.03848, 0.03818, 0.0384" \
+            "0.01372, 0.01413, 0.01481, 0.01517, 0.01521, 0.01542", \
+            "0.01351, 0.01387, 0.01453, 0.01497, 0.01513, 0.01521", \
+            "0.01641, 0.01669, 0.01733, 0.01787, 0.01906, 0.01912", \
+            "0.03374, 0.03362, 0.03404, 0.03485, 0.03453, 0.03471", \
+            "0.05882, 0.05832, 0.05827, 0.05864, 0.05955, 0.05992" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02551, 0.02604, 0.02675, 0.02701, 0.02719, 0.0268", \
-            "0.02535, 0.02585, 0.02655, 0.02673, 0.02631, 0.02623", \
-            "0.02699, 0.02741, 0.02812, 0.02852, 0.02793, 0.02787", \
-            "0.03623, 0.03645, 0.03705, 0.03748, 0.03812, 0.03733", \
-            "0.04958, 0.04963, 0.05011, 0.0506, 0.05042, 0.051" \
+            "0.02555, 0.02607, 0.02678, 0.02712, 0.02721, 0.02764", \
+            "0.02539, 0.02584, 0.02655, 0.02699, 0.0272, 0.02712", \
+            "0.02873, 0.02898, 0.02955, 0.02999, 0.03003, 0.02999", \
+            "0.04685, 0.04668, 0.04693, 0.04724, 0.04681, 0.04686", \
+            "0.07189, 0.07135, 0.07125, 0.07147, 0.07136, 0.07138" \
           );
         }
       }
@@ -470,17 +470,17 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006216;
-      rise_capacitance : 0.006216;
-      rise_capacitance_range (0.002187, 0.01025);
-      fall_capacitance : 0.006216;
-      fall_capacitance_range (0.002187, 0.01025);
+      capacitance : 0.006214;
+      rise_capacitance : 0.006211;
+      rise_capacitance_range (0.002187, 0.01023);
+      fall_capacitance : 0.006217;
+      fall_capacitance_range (0.002186, 0.01025);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006807");
+          values ("-0.0006812");
         }
         fall_power (scalar) {
-          values ("0.0006806");
+          values ("0.0006803");
         }
       }
     }
@@ -488,13 +488,13 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.006504;
-      rise_capacitance : 0.006504;
-      rise_capacitance_range (0.002297, 0.01071);
-      fall_capacitance : 0.006504;
-      fall_capacitance_range (0.002297, 0.01071);
+      rise_capacitance : 0.006498;
+      rise_capacitance_range (0.002297, 0.0107);
+      fall_capacitance : 0.00651;
+      fall_capacitance_range (0.002297, 0.01072);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002107");
+          values ("-0.002108");
         }
         fall_power (scalar) {
           values ("0.002107");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006856;
-      rise_capacitance : 0.006855;
-      rise_capacitance_range (0.005645, 0.008063);
-      fall_capacitance : 0.006856;
-      fall_capacitance_range (0.005646, 0.008063);
+      capacitance : 0.006848;
+      rise_capacitance : 0.006838;
+      rise_capacitance_range (0.005632, 0.008026);
+      fall_capacitance : 0.006858;
+      fall_capacitance_range (0.005652, 0.008059);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001602");
+          values ("-0.001598");
         }
         fall_power (scalar) {
-          values ("0.01195");
+          values ("0.012");
         }
       }
     }

@@ -98,44 +98,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1409, 0.1629, 0.2306, 0.4037, 0.793, 1.44", \
-            "0.1741, 0.1962, 0.2638, 0.4367, 0.825, 1.472", \
-            "0.2814, 0.3041, 0.3716, 0.5448, 0.9333, 1.58", \
-            "0.5277, 0.5638, 0.6412, 0.8142, 1.202, 1.848", \
-            "0.7099, 0.7589, 0.8563, 1.032, 1.418, 2.064" \
+            "0.1537, 0.1758, 0.2435, 0.4165, 0.8039, 1.451", \
+            "0.2306, 0.2548, 0.3235, 0.497, 0.8852, 1.532", \
+            "0.3812, 0.4135, 0.4879, 0.6611, 1.049, 1.696", \
+            "0.7081, 0.7639, 0.8782, 1.064, 1.45, 2.095", \
+            "0.981, 1.054, 1.214, 1.447, 1.843, 2.487" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02978, 0.05157, 0.1408, 0.3872, 0.9431, 1.869", \
-            "0.02986, 0.05167, 0.141, 0.3876, 0.9431, 1.869", \
-            "0.03397, 0.05394, 0.1414, 0.3875, 0.9432, 1.869", \
-            "0.07016, 0.08829, 0.1573, 0.3916, 0.9444, 1.87", \
-            "0.1056, 0.1284, 0.189, 0.4012, 0.9482, 1.872" \
+            "0.03041, 0.05202, 0.141, 0.3872, 0.9431, 1.869", \
+            "0.03723, 0.05723, 0.1429, 0.388, 0.9432, 1.869", \
+            "0.05827, 0.07721, 0.1523, 0.3906, 0.944, 1.87", \
+            "0.1214, 0.1497, 0.2173, 0.4164, 0.9517, 1.873", \
+            "0.1849, 0.2229, 0.3089, 0.4846, 0.9768, 1.883" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1503, 0.1723, 0.2331, 0.3813, 0.7126, 1.262", \
-            "0.1784, 0.2003, 0.2611, 0.4081, 0.7382, 1.288", \
-            "0.281, 0.3034, 0.3647, 0.5129, 0.8432, 1.393", \
-            "0.5152, 0.5484, 0.6204, 0.7708, 1.101, 1.65", \
-            "0.681, 0.7251, 0.8138, 0.9692, 1.298, 1.848" \
+            "0.1607, 0.1828, 0.2439, 0.3915, 0.722, 1.272", \
+            "0.2314, 0.2548, 0.3172, 0.4662, 0.7963, 1.346", \
+            "0.3845, 0.4141, 0.4825, 0.6325, 0.9626, 1.512", \
+            "0.6999, 0.7503, 0.8533, 1.019, 1.35, 1.898", \
+            "0.9474, 1.015, 1.159, 1.369, 1.715, 2.265" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03008, 0.0487, 0.1187, 0.3136, 0.7564, 1.495", \
-            "0.03015, 0.04877, 0.1188, 0.3137, 0.7564, 1.495", \
-            "0.03344, 0.0509, 0.1195, 0.3138, 0.7564, 1.495", \
-            "0.067, 0.08287, 0.1393, 0.3212, 0.7591, 1.495", \
-            "0.1016, 0.1202, 0.1704, 0.3345, 0.7645, 1.499" \
+            "0.03043, 0.04898, 0.1189, 0.3136, 0.7563, 1.495", \
+            "0.03518, 0.05307, 0.1211, 0.3142, 0.7564, 1.495", \
+            "0.05443, 0.07106, 0.1321, 0.3187, 0.7579, 1.495", \
+            "0.1178, 0.1408, 0.1959, 0.3511, 0.7696, 1.501", \
+            "0.1828, 0.2147, 0.2843, 0.4237, 0.804, 1.516" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1498, 0.1719, 0.2396, 0.4128, 0.802, 1.449", \
-            "0.1791, 0.2012, 0.2688, 0.4417, 0.83, 1.477", \
-            "0.285, 0.3076, 0.3751, 0.5483, 0.9368, 1.584", \
-            "0.5313, 0.5674, 0.6447, 0.8178, 1.206, 1.852", \
-            "0.7135, 0.7624, 0.8597, 1.035, 1.422, 2.068" \
+            "0.1626, 0.1848, 0.2525, 0.4255, 0.8134, 1.46", \
+            "0.2366, 0.2611, 0.3299, 0.5033, 0.8914, 1.538", \
+            "0.3893, 0.4227, 0.4984, 0.6719, 1.06, 1.706", \
+            "0.7364, 0.7951, 0.9169, 1.109, 1.496, 2.141", \
+            "1.039, 1.117, 1.289, 1.539, 1.943, 2.589" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02979, 0.05156, 0.1408, 0.3872, 0.9431, 1.869", \
-            "0.0299, 0.05164, 0.1409, 0.3875, 0.9431, 1.869", \
-            "0.03365, 0.05365, 0.1413, 0.3875, 0.9431, 1.869", \
-            "0.06984, 0.08795, 0.1573, 0.3918, 0.9446, 1.87", \
-            "0.1053, 0.1282, 0.1888, 0.4014, 0.9486, 1.872" \
+            "0.03046, 0.05207, 0.141, 0.3872, 0.9431, 1.869", \
+            "0.0378, 0.05782, 0.1431, 0.3881, 0.9432, 1.869", \
+            "0.0604, 0.0797, 0.1541, 0.3912, 0.9443, 1.87", \
+            "0.129, 0.1593, 0.2298, 0.424, 0.9537, 1.874", \
+            "0.1985, 0.2395, 0.3333, 0.509, 0.9876, 1.886" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1408, 0.1628, 0.2237, 0.3717, 0.7026, 1.252", \
-            "0.1739, 0.1959, 0.2567, 0.4037, 0.7338, 1.284", \
-            "0.2793, 0.3018, 0.3631, 0.5114, 0.8417, 1.392", \
-            "0.5144, 0.5477, 0.6199, 0.7706, 1.102, 1.65", \
-            "0.6809, 0.7251, 0.8138, 0.9695, 1.299, 1.849" \
+            "0.1508, 0.173, 0.234, 0.3817, 0.712, 1.262", \
+            "0.2273, 0.2508, 0.3135, 0.4623, 0.7925, 1.342", \
+            "0.3857, 0.4161, 0.4856, 0.6363, 0.9666, 1.516", \
+            "0.7247, 0.7778, 0.8872, 1.059, 1.391, 1.939", \
+            "1.003, 1.075, 1.231, 1.458, 1.813, 2.364" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03003, 0.04864, 0.1187, 0.3135, 0.7564, 1.495", \
-            "0.03008, 0.04873, 0.1189, 0.3137, 0.7563, 1.495", \
-            "0.03373, 0.05105, 0.1194, 0.3137, 0.7564, 1.495", \
-            "0.06713, 0.08306, 0.1397, 0.3218, 0.7597, 1.496", \
-            "0.1016, 0.1203, 0.1704, 0.3348, 0.7651, 1.5" \
+            "0.03041, 0.04895, 0.1189, 0.3135, 0.7563, 1.495", \
+            "0.03557, 0.05341, 0.1215, 0.3145, 0.7564, 1.495", \
+            "0.05637, 0.07317, 0.1341, 0.3198, 0.7583, 1.495", \
+            "0.1253, 0.15, 0.2075, 0.3594, 0.7729, 1.503", \
+            "0.1966, 0.2315, 0.3075, 0.4488, 0.8179, 1.521" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1984, 0.2204, 0.288, 0.461, 0.8509, 1.498", \
-            "0.2337, 0.2558, 0.3236, 0.4974, 0.8856, 1.533", \
-            "0.3265, 0.3486, 0.4166, 0.592, 0.9804, 1.627", \
-            "0.5126, 0.5347, 0.6026, 0.7773, 1.166, 1.813", \
-            "0.6509, 0.6732, 0.741, 0.9154, 1.304, 1.951" \
+            "0.2033, 0.2254, 0.293, 0.4665, 0.8568, 1.504", \
+            "0.2476, 0.2697, 0.3377, 0.5133, 0.9015, 1.549", \
+            "0.3441, 0.3662, 0.434, 0.6079, 0.9963, 1.643", \
+            "0.5759, 0.598, 0.6658, 0.8399, 1.228, 1.875", \
+            "0.7735, 0.7957, 0.8634, 1.037, 1.426, 2.073" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02983, 0.0516, 0.1408, 0.3872, 0.9431, 1.87", \
-            "0.02983, 0.05168, 0.141, 0.3876, 0.9431, 1.869", \
-            "0.02982, 0.0517, 0.1409, 0.3874, 0.9431, 1.87", \
-            "0.03021, 0.05192, 0.1409, 0.3873, 0.943, 1.869", \
-            "0.0311, 0.05248, 0.1412, 0.3876, 0.9431, 1.869" \
+            "0.02982, 0.05161, 0.1408, 0.3872, 0.9431, 1.87", \
+            "0.02988, 0.05166, 0.141, 0.3876, 0.9431, 1.869", \
+            "0.02982, 0.05159, 0.141, 0.3876, 0.9431, 1.869", \
+            "0.03026, 0.05191, 0.141, 0.3874, 0.9431, 1.869", \
+            "0.03091, 0.05228, 0.1412, 0.3873, 0.9432, 1.869" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2109, 0.2329, 0.2937, 0.4414, 0.7728, 1.323", \
-            "0.2452, 0.2672, 0.3282, 0.477, 0.807, 1.357", \
-            "0.339, 0.361, 0.422, 0.5718, 0.902, 1.452", \
-            "0.5205, 0.5425, 0.6037, 0.7529, 1.083, 1.633", \
-            "0.6488, 0.6709, 0.7321, 0.8812, 1.211, 1.761" \
+            "0.2142, 0.2362, 0.2971, 0.4453, 0.7776, 1.327", \
+            "0.2543, 0.2763, 0.3375, 0.4876, 0.8178, 1.368", \
+            "0.3513, 0.3733, 0.4344, 0.5839, 0.9141, 1.464", \
+            "0.5784, 0.6004, 0.6613, 0.8102, 1.14, 1.69", \
+            "0.7654, 0.7874, 0.8485, 0.997, 1.327, 1.877" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0301, 0.04872, 0.1187, 0.3135, 0.7564, 1.495", \
-            "0.03011, 0.04882, 0.1189, 0.314, 0.7564, 1.495", \
-            "0.03013, 0.04883, 0.1189, 0.3137, 0.7564, 1.495", \
-            "0.03041, 0.04902, 0.1189, 0.314, 0.7564, 1.495", \
-            "0.03097, 0.04947, 0.1191, 0.3139, 0.7563, 1.495" \
+            "0.03008, 0.04871, 0.1187, 0.3135, 0.7564, 1.495", \
+            "0.03016, 0.04874, 0.119, 0.314, 0.7564, 1.495", \
+            "0.03012, 0.04883, 0.119, 0.3138, 0.7564, 1.495", \
+            "0.03043, 0.04904, 0.119, 0.3139, 0.7564, 1.495", \
+            "0.03077, 0.04929, 0.1191, 0.3138, 0.7564, 1.495" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1576, 0.1796, 0.2473, 0.42, 0.8091, 1.456", \
-            "0.1916, 0.2137, 0.2815, 0.4549, 0.8432, 1.49", \
-            "0.2777, 0.2999, 0.3677, 0.5415, 0.9299, 1.577", \
-            "0.449, 0.4729, 0.5413, 0.7153, 1.104, 1.751", \
-            "0.5728, 0.5994, 0.6691, 0.8428, 1.23, 1.878" \
+            "0.1618, 0.1838, 0.2516, 0.4249, 0.8152, 1.462", \
+            "0.2127, 0.2348, 0.3027, 0.4768, 0.8651, 1.512", \
+            "0.3414, 0.3644, 0.4322, 0.6057, 0.9941, 1.642", \
+            "0.6936, 0.7244, 0.7966, 0.9699, 1.357, 2.005", \
+            "0.9873, 1.027, 1.11, 1.284, 1.671, 2.317" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02964, 0.05149, 0.1408, 0.3871, 0.943, 1.869", \
-            "0.02968, 0.0516, 0.1409, 0.3875, 0.9431, 1.869", \
-            "0.03061, 0.05214, 0.1409, 0.3876, 0.9431, 1.87", \
-            "0.03669, 0.0565, 0.1422, 0.3877, 0.943, 1.869", \
-            "0.04442, 0.06291, 0.1446, 0.3882, 0.943, 1.869" \
+            "0.02967, 0.0515, 0.1408, 0.3871, 0.943, 1.869", \
+            "0.03017, 0.05183, 0.141, 0.3875, 0.943, 1.869", \
+            "0.03366, 0.05413, 0.1417, 0.3874, 0.9432, 1.87", \
+            "0.05504, 0.07291, 0.149, 0.389, 0.9433, 1.87", \
+            "0.07821, 0.09817, 0.1646, 0.3932, 0.9444, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1503, 0.1724, 0.2332, 0.3807, 0.7117, 1.261", \
-            "0.1851, 0.2071, 0.2679, 0.4149, 0.7451, 1.295", \
-            "0.2683, 0.2904, 0.3515, 0.5002, 0.8305, 1.38", \
-            "0.4424, 0.4656, 0.5277, 0.6767, 1.007, 1.557", \
-            "0.5746, 0.6001, 0.6643, 0.8134, 1.143, 1.693" \
+            "0.1565, 0.1785, 0.2393, 0.3873, 0.7178, 1.268", \
+            "0.2114, 0.2334, 0.2943, 0.443, 0.7732, 1.323", \
+            "0.3406, 0.3631, 0.4246, 0.5727, 0.9029, 1.453", \
+            "0.6942, 0.7231, 0.7905, 0.94, 1.27, 1.819", \
+            "1.009, 1.046, 1.123, 1.274, 1.604, 2.153" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03002, 0.04864, 0.1187, 0.3136, 0.7564, 1.495", \
-            "0.03006, 0.04875, 0.1189, 0.314, 0.7565, 1.495", \
-            "0.03058, 0.04914, 0.1191, 0.3138, 0.7563, 1.495", \
-            "0.03529, 0.05287, 0.1207, 0.3141, 0.7565, 1.495", \
-            "0.04255, 0.05922, 0.1242, 0.3151, 0.7565, 1.495" \
+            "0.03002, 0.04864, 0.1187, 0.3135, 0.7564, 1.495", \
+            "0.03039, 0.04898, 0.119, 0.3139, 0.7564, 1.495", \
+            "0.0331, 0.05104, 0.1197, 0.3139, 0.7564, 1.495", \
+            "0.05315, 0.06916, 0.1302, 0.3169, 0.7566, 1.495", \
+            "0.07533, 0.09227, 0.1468, 0.3243, 0.7592, 1.495" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1984, 0.2204, 0.288, 0.461, 0.8509, 1.498", \
-            "0.2337, 0.2558, 0.3236, 0.4974, 0.8856, 1.533", \
-            "0.3265, 0.3486, 0.4166, 0.592, 0.9804, 1.627", \
-            "0.5126, 0.5347, 0.6026, 0.7773, 1.166, 1.813", \
-            "0.6509, 0.6732, 0.741, 0.9154, 1.304, 1.951" \
+            "0.2033, 0.2254, 0.293, 0.4665, 0.8568, 1.504", \
+            "0.2476, 0.2697, 0.3377, 0.5133, 0.9015, 1.549", \
+            "0.3441, 0.3662, 0.434, 0.6079, 0.9963, 1.643", \
+            "0.6936, 0.7244, 0.7966, 0.9699, 1.357, 2.005", \
+            "0.9873, 1.027, 1.11, 1.284, 1.671, 2.317" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02983, 0.0516, 0.1408, 0.3872, 0.9431, 1.87", \
-            "0.02983, 0.05168, 0.141, 0.3876, 0.9431, 1.869", \
-            "0.03061, 0.05214, 0.1409, 0.3876, 0.9431, 1.87", \
-            "0.03669, 0.0565, 0.1422, 0.3877, 0.943, 1.869", \
-            "0.04442, 0.06291, 0.1446, 0.3882, 0.9431, 1.869" \
+            "0.02982, 0.05161, 0.1408, 0.3872, 0.9431, 1.87", \
+            "0.03017, 0.05183, 0.141, 0.3876, 0.9431, 1.869", \
+            "0.03366, 0.05413, 0.1417, 0.3876, 0.9432, 1.87", \
+            "0.05504, 0.07291, 0.149, 0.389, 0.9433, 1.87", \
+            "0.07821, 0.09817, 0.1646, 0.3932, 0.9444, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2109, 0.2329, 0.2937, 0.4414, 0.7728, 1.323", \
-            "0.2452, 0.2672, 0.3282, 0.477, 0.807, 1.357", \
-            "0.339, 0.361, 0.422, 0.5718, 0.902, 1.452", \
-            "0.5205, 0.5425, 0.6037, 0.7529, 1.083, 1.633", \
-            "0.6488, 0.6709, 0.7321, 0.8812, 1.211, 1.761" \
+            "0.2142, 0.2362, 0.2971, 0.4453, 0.7776, 1.327", \
+            "0.2543, 0.2763, 0.3375, 0.4876, 0.8178, 1.368", \
+            "0.3513, 0.3733, 0.4344, 0.5839, 0.9141, 1.464", \
+            "0.6942, 0.7231, 0.7905, 0.94, 1.27, 1.819", \
+            "1.009, 1.046, 1.123, 1.274, 1.604, 2.153" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0301, 0.04872, 0.1187, 0.3136, 0.7564, 1.495", \
-            "0.03011, 0.04882, 0.1189, 0.314, 0.7565, 1.495", \
-            "0.03058, 0.04914, 0.1191, 0.3138, 0.7564, 1.495", \
-            "0.03529, 0.05287, 0.1207, 0.3141, 0.7565, 1.495", \
-            "0.04255, 0.05922, 0.1242, 0.3151, 0.7565, 1.495" \
+            "0.03008, 0.04871, 0.1187, 0.3135, 0.7564, 1.495", \
+            "0.03039, 0.04898, 0.119, 0.314, 0.7564, 1.495", \
+            "0.0331, 0.05104, 0.1197, 0.3139, 0.7564, 1.495", \
+            "0.05315, 0.06916, 0.1302, 0.3169, 0.7566, 1.495", \
+            "0.07533, 0.09227, 0.1468, 0.3243, 0.7592, 1.495" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.003288, 0.003589, 0.004003, 0.004218, 0.004502, 0.004515", \
-            "0.003045, 0.003333, 0.003713, 0.003943, 0.004003, 0.004019", \
-            "0.003052, 0.003238, 0.003565, 0.003799, 0.003938, 0.00399", \
-            "0.004511, 0.004462, 0.00459, 0.004828, 0.005033, 0.005151", \
-            "0.007001, 0.006707, 0.006625, 0.006759, 0.006949, 0.007086" \
+            "0.003292, 0.003578, 0.004006, 0.004204, 0.004375, 0.004388", \
+            "0.003104, 0.003229, 0.003582, 0.003896, 0.004006, 0.004041", \
+            "0.004353, 0.004034, 0.003688, 0.003845, 0.004026, 0.004103", \
+            "0.009221, 0.008658, 0.007905, 0.006806, 0.006498, 0.006617", \
+            "0.01504, 0.01403, 0.01312, 0.01227, 0.01139, 0.01124" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01512, 0.01552, 0.01595, 0.01607, 0.01596, 0.01593", \
-            "0.01499, 0.01534, 0.01572, 0.01578, 0.01578, 0.01569", \
-            "0.01496, 0.0152, 0.01559, 0.01581, 0.01588, 0.01582", \
-            "0.01629, 0.01624, 0.01643, 0.01672, 0.01692, 0.01697", \
-            "0.01868, 0.01837, 0.0183, 0.01849, 0.01871, 0.01883" \
+            "0.01509, 0.01552, 0.01594, 0.01605, 0.01617, 0.01604", \
+            "0.01491, 0.01518, 0.0156, 0.0158, 0.01583, 0.01575", \
+            "0.01436, 0.01486, 0.01554, 0.01583, 0.01595, 0.01591", \
+            "0.01552, 0.01536, 0.01607, 0.01776, 0.01821, 0.01824", \
+            "0.0212, 0.02055, 0.02037, 0.02138, 0.02273, 0.02293" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.005275, 0.005582, 0.006011, 0.006212, 0.006353, 0.006358", \
-            "0.005067, 0.00536, 0.005755, 0.006022, 0.006077, 0.006087", \
-            "0.005087, 0.005278, 0.005608, 0.005846, 0.005981, 0.006029", \
-            "0.00656, 0.006514, 0.006645, 0.006883, 0.007088, 0.007204", \
-            "0.009055, 0.008762, 0.008682, 0.008818, 0.009007, 0.009145" \
+            "0.00526, 0.005556, 0.006001, 0.006192, 0.00638, 0.006387", \
+            "0.005067, 0.005236, 0.00561, 0.005918, 0.006025, 0.006057", \
+            "0.005843, 0.005692, 0.005657, 0.005886, 0.00607, 0.006145", \
+            "0.01031, 0.009792, 0.009323, 0.008835, 0.008798, 0.008933", \
+            "0.01681, 0.0158, 0.01493, 0.01444, 0.01407, 0.01409" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01306, 0.01347, 0.01391, 0.01407, 0.01404, 0.01388", \
-            "0.01289, 0.01325, 0.01364, 0.01367, 0.01366, 0.01357", \
-            "0.01287, 0.01311, 0.01351, 0.01373, 0.0138, 0.01375", \
-            "0.01421, 0.01417, 0.01435, 0.01465, 0.01485, 0.01489", \
-            "0.01661, 0.01629, 0.01623, 0.01642, 0.01664, 0.01676" \
+            "0.01303, 0.01345, 0.01389, 0.014, 0.01407, 0.01395", \
+            "0.0128, 0.01307, 0.01351, 0.0137, 0.01373, 0.01365", \
+            "0.01245, 0.01282, 0.01343, 0.01374, 0.01386, 0.01383", \
+            "0.01432, 0.01409, 0.01459, 0.01597, 0.01638, 0.01642", \
+            "0.02083, 0.02007, 0.0197, 0.02042, 0.02148, 0.02168" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.005411, 0.00575, 0.00615, 0.006325, 0.006375, 0.006388", \
-            "0.005158, 0.005455, 0.005857, 0.006136, 0.006193, 0.006209", \
-            "0.005094, 0.005389, 0.005784, 0.005816, 0.005863, 0.005875", \
-            "0.005874, 0.006149, 0.006543, 0.006651, 0.006723, 0.006745", \
-            "0.007329, 0.007581, 0.007965, 0.008169, 0.008247, 0.008269" \
+            "0.005514, 0.005858, 0.006273, 0.006458, 0.00647, 0.006488", \
+            "0.00519, 0.005487, 0.005894, 0.006117, 0.00617, 0.006184", \
+            "0.005072, 0.005365, 0.005774, 0.00592, 0.005991, 0.006012", \
+            "0.005958, 0.006214, 0.006574, 0.006827, 0.006814, 0.006886", \
+            "0.007616, 0.007856, 0.008199, 0.00827, 0.008369, 0.008392" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02067, 0.02165, 0.02204, 0.02221, 0.02209, 0.02185", \
-            "0.02102, 0.02138, 0.02178, 0.02185, 0.02189, 0.02175", \
-            "0.02101, 0.02137, 0.02177, 0.0218, 0.02182, 0.02173", \
-            "0.02176, 0.0221, 0.02252, 0.02269, 0.02278, 0.0227", \
-            "0.02315, 0.02346, 0.02389, 0.02413, 0.02404, 0.02419" \
+            "0.02069, 0.02175, 0.02216, 0.02233, 0.02225, 0.02213", \
+            "0.02106, 0.02142, 0.02184, 0.02209, 0.02209, 0.02199", \
+            "0.02098, 0.02134, 0.02176, 0.02192, 0.02194, 0.0219", \
+            "0.02168, 0.02204, 0.02251, 0.02268, 0.02278, 0.0227", \
+            "0.02321, 0.02355, 0.02403, 0.02429, 0.02437, 0.02435" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01264, 0.01297, 0.01337, 0.01355, 0.0135, 0.01357", \
-            "0.01229, 0.0126, 0.01301, 0.01329, 0.01335, 0.01334", \
-            "0.01214, 0.01241, 0.01281, 0.01303, 0.0131, 0.01313", \
-            "0.01293, 0.01312, 0.01347, 0.01369, 0.01381, 0.01393", \
-            "0.01454, 0.01467, 0.01497, 0.01527, 0.01542, 0.01552" \
+            "0.0127, 0.01305, 0.01348, 0.01357, 0.01377, 0.01374", \
+            "0.01225, 0.01253, 0.01293, 0.01298, 0.01306, 0.01304", \
+            "0.01207, 0.01231, 0.0127, 0.01287, 0.01297, 0.01299", \
+            "0.01385, 0.0141, 0.01476, 0.01524, 0.0154, 0.01551", \
+            "0.01891, 0.01893, 0.01936, 0.01999, 0.02028, 0.02038" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01181, 0.01225, 0.01265, 0.01281, 0.01286, 0.01288", \
-            "0.01142, 0.0118, 0.01218, 0.01232, 0.01236, 0.01237", \
-            "0.01126, 0.01159, 0.01202, 0.01226, 0.01233, 0.01235", \
-            "0.01208, 0.01232, 0.01273, 0.013, 0.01311, 0.01315", \
-            "0.01373, 0.01389, 0.01426, 0.01457, 0.01471, 0.01477" \
+            "0.01188, 0.01232, 0.01275, 0.01295, 0.01297, 0.01298", \
+            "0.01138, 0.01173, 0.01216, 0.01233, 0.01238, 0.0124", \
+            "0.01128, 0.01153, 0.01194, 0.0122, 0.01229, 0.01233", \
+            "0.01419, 0.01419, 0.01434, 0.01456, 0.01474, 0.01481", \
+            "0.01919, 0.01906, 0.01911, 0.01925, 0.0194, 0.0195" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.009025, 0.009359, 0.009761, 0.009936, 0.009938, 0.009977", \
-            "0.008724, 0.009027, 0.009431, 0.009715, 0.009771, 0.009774", \
-            "0.008615, 0.008899, 0.009298, 0.009421, 0.00948, 0.0095", \
-            "0.009404, 0.009634, 0.01001, 0.01017, 0.01027, 0.01034", \
-            "0.01094, 0.01112, 0.01147, 0.01172, 0.01183, 0.01189" \
+            "0.009108, 0.009454, 0.009875, 0.01002, 0.01012, 0.01011", \
+            "0.008718, 0.009011, 0.009414, 0.009547, 0.009615, 0.00961", \
+            "0.00857, 0.008838, 0.009235, 0.009393, 0.009478, 0.009499", \
+            "0.009904, 0.01016, 0.01067, 0.01103, 0.01111, 0.0112", \
+            "0.01326, 0.01339, 0.01378, 0.01413, 0.01432, 0.01439" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01624, 0.01695, 0.01735, 0.01751, 0.01748, 0.01736", \
-            "0.01622, 0.01659, 0.01698, 0.01708, 0.01712, 0.01706", \
-            "0.01613, 0.01648, 0.0169, 0.01703, 0.01707, 0.01704", \
-            "0.01692, 0.01721, 0.01763, 0.01784, 0.01795, 0.01792", \
-            "0.01844, 0.01867, 0.01907, 0.01935, 0.01938, 0.01948" \
+            "0.01628, 0.01704, 0.01745, 0.01764, 0.01761, 0.01756", \
+            "0.01622, 0.01657, 0.017, 0.01721, 0.01723, 0.0172", \
+            "0.01613, 0.01643, 0.01685, 0.01706, 0.01712, 0.01712", \
+            "0.01794, 0.01812, 0.01842, 0.01862, 0.01876, 0.01875", \
+            "0.0212, 0.0213, 0.02157, 0.02177, 0.02188, 0.02192" \
           );
         }
       }
@@ -470,28 +470,28 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006069;
-      rise_capacitance : 0.00607;
-      rise_capacitance_range (0.002323, 0.009816);
-      fall_capacitance : 0.006069;
-      fall_capacitance_range (0.002323, 0.009816);
+      capacitance : 0.006061;
+      rise_capacitance : 0.006064;
+      rise_capacitance_range (0.002323, 0.009805);
+      fall_capacitance : 0.006058;
+      fall_capacitance_range (0.002322, 0.009794);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0005598");
+          values ("-0.0005603");
         }
         fall_power (scalar) {
-          values ("0.0005596");
+          values ("0.0005593");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006357;
-      rise_capacitance : 0.006357;
-      rise_capacitance_range (0.002433, 0.01028);
-      fall_capacitance : 0.006357;
-      fall_capacitance_range (0.002434, 0.01028);
+      capacitance : 0.00635;
+      rise_capacitance : 0.00635;
+      rise_capacitance_range (0.002433, 0.01027);
+      fall_capacitance : 0.006349;
+      fall_capacitance_range (0.002433, 0.01026);
       internal_power () {
         rise_power (scalar) {
           values ("-0.001501");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006351;
-      rise_capacitance : 0.00635;
-      rise_capacitance_range (0.00529, 0.007407);
-      fall_capacitance : 0.006351;
-      fall_capacitance_range (0.00529, 0.007408);
+      capacitance : 0.006338;
+      rise_capacitance : 0.006335;
+      rise_capacitance_range (0.005278, 0.007389);
+      fall_capacitance : 0.006341;
+      fall_capacitance_range (0.005284, 0.007393);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008869");
+          values ("-0.0008939");
         }
         fall_power (scalar) {
-          values ("0.007499");
+          values ("0.007481");
         }
       }
     }

@@ -98,44 +98,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08959, 0.1038, 0.1471, 0.2578, 0.5055, 0.9195", \
-            "0.1237, 0.1379, 0.1812, 0.2922, 0.5399, 0.9528", \
-            "0.2104, 0.227, 0.2711, 0.3819, 0.6301, 1.043", \
-            "0.373, 0.4004, 0.4572, 0.5681, 0.8152, 1.228", \
-            "0.4897, 0.5247, 0.599, 0.7177, 0.9639, 1.376" \
+            "0.1029, 0.1173, 0.1607, 0.2713, 0.5189, 0.932", \
+            "0.1661, 0.1828, 0.2273, 0.338, 0.5859, 0.9987", \
+            "0.2768, 0.3007, 0.3526, 0.4635, 0.7108, 1.123", \
+            "0.5095, 0.5487, 0.6364, 0.771, 1.021, 1.432", \
+            "0.7148, 0.7644, 0.8846, 1.068, 1.344, 1.763" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01916, 0.03321, 0.09089, 0.2503, 0.6099, 1.209", \
-            "0.01935, 0.0334, 0.09102, 0.2504, 0.6099, 1.209", \
-            "0.02774, 0.03967, 0.09285, 0.2507, 0.6101, 1.209", \
-            "0.05717, 0.07146, 0.1127, 0.2559, 0.612, 1.21", \
-            "0.08362, 0.1018, 0.1446, 0.2696, 0.6159, 1.213" \
+            "0.02012, 0.03388, 0.09111, 0.2503, 0.6099, 1.209", \
+            "0.02703, 0.03964, 0.09332, 0.251, 0.6102, 1.209", \
+            "0.04539, 0.05915, 0.1045, 0.2541, 0.6115, 1.21", \
+            "0.09634, 0.1181, 0.1705, 0.2908, 0.6231, 1.214", \
+            "0.1482, 0.1759, 0.2474, 0.3705, 0.6681, 1.235" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09564, 0.1094, 0.1466, 0.2355, 0.4335, 0.7622", \
-            "0.126, 0.1398, 0.177, 0.2658, 0.4628, 0.7914", \
-            "0.2084, 0.2241, 0.2633, 0.3528, 0.5505, 0.8792", \
-            "0.3565, 0.3811, 0.432, 0.5247, 0.7221, 1.051", \
-            "0.455, 0.4865, 0.5523, 0.6546, 0.8524, 1.18" \
+            "0.1071, 0.121, 0.1584, 0.2472, 0.4444, 0.775", \
+            "0.1701, 0.1856, 0.2247, 0.3143, 0.5121, 0.8407", \
+            "0.281, 0.3025, 0.3489, 0.4404, 0.6377, 0.9661", \
+            "0.4947, 0.5306, 0.6095, 0.7278, 0.9325, 1.261", \
+            "0.6611, 0.7076, 0.8175, 0.9814, 1.219, 1.561" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01906, 0.03041, 0.07251, 0.1895, 0.4565, 0.9014", \
-            "0.01913, 0.0305, 0.0726, 0.1898, 0.4567, 0.9017", \
-            "0.02651, 0.03677, 0.07599, 0.1904, 0.4564, 0.9016", \
-            "0.05461, 0.06603, 0.09779, 0.1999, 0.4606, 0.9039", \
-            "0.08065, 0.09499, 0.1281, 0.2174, 0.4666, 0.9074" \
+            "0.0196, 0.03087, 0.07273, 0.1896, 0.4564, 0.9016", \
+            "0.02511, 0.03582, 0.07578, 0.1907, 0.4569, 0.9015", \
+            "0.04303, 0.05411, 0.08879, 0.1966, 0.4592, 0.9027", \
+            "0.0953, 0.1129, 0.1538, 0.2421, 0.4787, 0.9111", \
+            "0.1485, 0.1718, 0.2287, 0.3239, 0.5377, 0.9442" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09476, 0.1089, 0.1523, 0.263, 0.5107, 0.9248", \
-            "0.1264, 0.1406, 0.1839, 0.2948, 0.5422, 0.9549", \
-            "0.2128, 0.2293, 0.2735, 0.3843, 0.6325, 1.045", \
-            "0.3752, 0.4026, 0.4593, 0.5703, 0.8176, 1.23", \
-            "0.4917, 0.5267, 0.601, 0.7197, 0.966, 1.378" \
+            "0.108, 0.1225, 0.1659, 0.2765, 0.524, 0.9376", \
+            "0.1701, 0.187, 0.2318, 0.3425, 0.5902, 1.003", \
+            "0.2843, 0.3091, 0.3625, 0.4738, 0.721, 1.133", \
+            "0.5373, 0.5785, 0.6723, 0.8151, 1.068, 1.479", \
+            "0.7686, 0.821, 0.9503, 1.15, 1.439, 1.861" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01912, 0.0332, 0.0909, 0.2502, 0.6098, 1.209", \
-            "0.0193, 0.03335, 0.09096, 0.2505, 0.6099, 1.209", \
-            "0.02753, 0.03946, 0.09295, 0.2506, 0.6101, 1.209", \
-            "0.05702, 0.07131, 0.1126, 0.2561, 0.6124, 1.21", \
-            "0.08352, 0.1017, 0.1445, 0.2697, 0.6161, 1.213" \
+            "0.02018, 0.03397, 0.09114, 0.2502, 0.6099, 1.209", \
+            "0.02756, 0.04023, 0.09369, 0.2511, 0.6102, 1.209", \
+            "0.04726, 0.06153, 0.1067, 0.2548, 0.6118, 1.21", \
+            "0.1029, 0.1261, 0.1824, 0.3018, 0.6271, 1.216", \
+            "0.1591, 0.1891, 0.2672, 0.3969, 0.6856, 1.242" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09041, 0.1042, 0.1414, 0.2303, 0.4274, 0.7562", \
-            "0.124, 0.1377, 0.1749, 0.2638, 0.4609, 0.7895", \
-            "0.2074, 0.2232, 0.2625, 0.3522, 0.5499, 0.8785", \
-            "0.3563, 0.3809, 0.4319, 0.5248, 0.7224, 1.051", \
-            "0.4553, 0.4867, 0.5526, 0.6549, 0.8529, 1.181" \
+            "0.1019, 0.1158, 0.1533, 0.242, 0.4394, 0.7691", \
+            "0.1683, 0.184, 0.2233, 0.313, 0.5107, 0.8392", \
+            "0.2844, 0.3067, 0.3543, 0.4463, 0.644, 0.9724", \
+            "0.521, 0.559, 0.6434, 0.7693, 0.9778, 1.307", \
+            "0.706, 0.7556, 0.8742, 1.053, 1.305, 1.652" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01902, 0.03038, 0.07249, 0.1895, 0.4565, 0.9015", \
-            "0.01909, 0.03053, 0.07266, 0.1898, 0.4567, 0.9015", \
-            "0.0267, 0.03699, 0.07625, 0.1905, 0.4565, 0.9016", \
-            "0.05465, 0.06607, 0.09803, 0.2002, 0.4611, 0.9043", \
-            "0.08061, 0.09499, 0.1281, 0.2173, 0.467, 0.9077" \
+            "0.0196, 0.03091, 0.07277, 0.1895, 0.4564, 0.9014", \
+            "0.02553, 0.03626, 0.0762, 0.1911, 0.4569, 0.9015", \
+            "0.04481, 0.05622, 0.09086, 0.1978, 0.4597, 0.9029", \
+            "0.1019, 0.1208, 0.1648, 0.2532, 0.4844, 0.9134", \
+            "0.1595, 0.185, 0.2476, 0.3485, 0.5576, 0.9547" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1255, 0.1397, 0.183, 0.2937, 0.5409, 0.9556", \
-            "0.1603, 0.1745, 0.218, 0.33, 0.579, 0.9917", \
-            "0.2283, 0.2425, 0.286, 0.3977, 0.6472, 1.06", \
-            "0.3515, 0.3658, 0.4092, 0.5207, 0.7694, 1.182", \
-            "0.4407, 0.4551, 0.4986, 0.6099, 0.8585, 1.271" \
+            "0.1298, 0.144, 0.1873, 0.2981, 0.5474, 0.9618", \
+            "0.1685, 0.1828, 0.2262, 0.3381, 0.5885, 1.001", \
+            "0.2433, 0.2575, 0.3009, 0.4125, 0.6616, 1.074", \
+            "0.4102, 0.4244, 0.4678, 0.579, 0.8268, 1.24", \
+            "0.541, 0.5554, 0.5988, 0.7099, 0.9579, 1.371" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01917, 0.03321, 0.0909, 0.2503, 0.6099, 1.209", \
-            "0.01918, 0.03328, 0.09099, 0.2504, 0.61, 1.209", \
-            "0.01915, 0.03325, 0.09094, 0.2505, 0.61, 1.209", \
-            "0.01969, 0.03361, 0.09107, 0.2505, 0.6099, 1.209", \
-            "0.0205, 0.03411, 0.09118, 0.2503, 0.6101, 1.209" \
+            "0.01917, 0.03322, 0.09089, 0.2502, 0.6098, 1.209", \
+            "0.01915, 0.03329, 0.09092, 0.2505, 0.6101, 1.209", \
+            "0.01918, 0.03326, 0.09094, 0.2504, 0.6099, 1.209", \
+            "0.01965, 0.03355, 0.09103, 0.2504, 0.61, 1.209", \
+            "0.02016, 0.03393, 0.09114, 0.2503, 0.6101, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1352, 0.149, 0.1862, 0.275, 0.472, 0.8026", \
-            "0.1687, 0.1825, 0.2198, 0.3098, 0.5082, 0.8368", \
-            "0.2374, 0.2512, 0.2885, 0.3783, 0.5774, 0.9061", \
-            "0.3551, 0.3689, 0.4063, 0.4957, 0.6941, 1.023", \
-            "0.4373, 0.4512, 0.4887, 0.5781, 0.7765, 1.105" \
+            "0.1379, 0.1516, 0.1889, 0.2778, 0.4767, 0.807", \
+            "0.1745, 0.1883, 0.2256, 0.3151, 0.5148, 0.8434", \
+            "0.2489, 0.2627, 0.3, 0.3895, 0.5876, 0.9162", \
+            "0.4116, 0.4253, 0.4627, 0.5517, 0.7492, 1.078", \
+            "0.5292, 0.543, 0.5804, 0.6695, 0.8672, 1.196" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01906, 0.03044, 0.07251, 0.1895, 0.4564, 0.9015", \
-            "0.01907, 0.03044, 0.07262, 0.1897, 0.4565, 0.9015", \
-            "0.01905, 0.03048, 0.07261, 0.1899, 0.4565, 0.9016", \
-            "0.01943, 0.03075, 0.07275, 0.1899, 0.4565, 0.9016", \
-            "0.01995, 0.0312, 0.07292, 0.1899, 0.4567, 0.9017" \
+            "0.01906, 0.03043, 0.0725, 0.1895, 0.4564, 0.9015", \
+            "0.01907, 0.03049, 0.07258, 0.1896, 0.4567, 0.9015", \
+            "0.0191, 0.03048, 0.07267, 0.1896, 0.4567, 0.9016", \
+            "0.01936, 0.03071, 0.07268, 0.1898, 0.4565, 0.9017", \
+            "0.01962, 0.03095, 0.07284, 0.1897, 0.4566, 0.9017" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1015, 0.1157, 0.1591, 0.2696, 0.5166, 0.9312", \
-            "0.1337, 0.1479, 0.1913, 0.3025, 0.5501, 0.9629", \
-            "0.1963, 0.2108, 0.2543, 0.3656, 0.6142, 1.027", \
-            "0.3095, 0.3258, 0.3699, 0.481, 0.7292, 1.142", \
-            "0.3899, 0.4085, 0.4541, 0.5649, 0.813, 1.226" \
+            "0.1057, 0.1199, 0.1633, 0.274, 0.5229, 0.9356", \
+            "0.1524, 0.1667, 0.2101, 0.3209, 0.5696, 0.9824", \
+            "0.258, 0.2735, 0.3173, 0.4279, 0.6752, 1.088", \
+            "0.5261, 0.5486, 0.5981, 0.7085, 0.9559, 1.369", \
+            "0.6692, 0.6977, 0.7572, 0.8693, 1.116, 1.528" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01904, 0.03314, 0.09088, 0.2502, 0.6099, 1.209", \
-            "0.01907, 0.03323, 0.09097, 0.2504, 0.6101, 1.209", \
-            "0.02045, 0.0341, 0.09119, 0.2504, 0.6101, 1.209", \
-            "0.02602, 0.03848, 0.09258, 0.2506, 0.61, 1.209", \
-            "0.03213, 0.0442, 0.09506, 0.2513, 0.6101, 1.209" \
+            "0.01905, 0.03316, 0.09089, 0.2502, 0.6098, 1.209", \
+            "0.0198, 0.0337, 0.0911, 0.2503, 0.6099, 1.209", \
+            "0.02411, 0.03682, 0.09199, 0.2506, 0.6101, 1.209", \
+            "0.04226, 0.05499, 0.1009, 0.2526, 0.6105, 1.209", \
+            "0.05881, 0.07418, 0.1163, 0.2571, 0.6118, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0969, 0.1107, 0.1479, 0.2366, 0.4335, 0.7628", \
-            "0.1293, 0.1431, 0.1803, 0.2698, 0.4677, 0.7964", \
-            "0.1897, 0.2036, 0.2411, 0.3306, 0.5289, 0.8576", \
-            "0.3064, 0.3216, 0.3603, 0.4498, 0.6477, 0.9764", \
-            "0.3921, 0.4092, 0.4498, 0.5399, 0.7375, 1.066" \
+            "0.1029, 0.1167, 0.1539, 0.2426, 0.4404, 0.7714", \
+            "0.151, 0.1649, 0.2022, 0.2911, 0.4898, 0.8184", \
+            "0.2572, 0.2719, 0.3101, 0.3991, 0.5963, 0.925", \
+            "0.525, 0.5455, 0.59, 0.6808, 0.8779, 1.206", \
+            "0.7091, 0.7347, 0.7879, 0.882, 1.08, 1.408" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.019, 0.03037, 0.07248, 0.1895, 0.4564, 0.9016", \
-            "0.019, 0.03043, 0.07265, 0.1896, 0.4567, 0.9016", \
-            "0.01977, 0.03106, 0.0728, 0.1897, 0.4564, 0.9017", \
-            "0.02443, 0.03498, 0.07496, 0.1903, 0.4568, 0.9016", \
-            "0.03021, 0.04043, 0.07843, 0.1915, 0.4569, 0.9017" \
+            "0.01902, 0.03039, 0.07249, 0.1895, 0.4564, 0.9016", \
+            "0.01948, 0.03082, 0.07279, 0.1899, 0.4566, 0.9016", \
+            "0.02312, 0.03373, 0.07405, 0.19, 0.4567, 0.9016", \
+            "0.04032, 0.05077, 0.08553, 0.1945, 0.4578, 0.9018", \
+            "0.0564, 0.06856, 0.101, 0.2016, 0.4606, 0.9032" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1255, 0.1397, 0.183, 0.2937, 0.5409, 0.9556", \
-            "0.1603, 0.1745, 0.218, 0.33, 0.579, 0.9917", \
-            "0.2283, 0.2425, 0.286, 0.3977, 0.6472, 1.06", \
-            "0.3515, 0.3658, 0.4092, 0.5207, 0.7694, 1.182", \
-            "0.4407, 0.4551, 0.4986, 0.6099, 0.8585, 1.271" \
+            "0.1298, 0.144, 0.1873, 0.2981, 0.5474, 0.9618", \
+            "0.1685, 0.1828, 0.2262, 0.3381, 0.5885, 1.001", \
+            "0.258, 0.2735, 0.3173, 0.4279, 0.6752, 1.088", \
+            "0.5261, 0.5486, 0.5981, 0.7085, 0.9559, 1.369", \
+            "0.6692, 0.6977, 0.7572, 0.8693, 1.116, 1.528" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01917, 0.03321, 0.0909, 0.2503, 0.6099, 1.209", \
-            "0.01918, 0.03328, 0.09099, 0.2504, 0.6101, 1.209", \
-            "0.02045, 0.0341, 0.09119, 0.2505, 0.6101, 1.209", \
-            "0.02602, 0.03848, 0.09258, 0.2506, 0.61, 1.209", \
-            "0.03213, 0.0442, 0.09506, 0.2513, 0.6101, 1.209" \
+            "0.01917, 0.03322, 0.09089, 0.2502, 0.6098, 1.209", \
+            "0.0198, 0.0337, 0.0911, 0.2505, 0.6101, 1.209", \
+            "0.02411, 0.03682, 0.09199, 0.2506, 0.6101, 1.209", \
+            "0.04226, 0.05499, 0.1009, 0.2526, 0.6105, 1.209", \
+            "0.05881, 0.07418, 0.1163, 0.2571, 0.6118, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1352, 0.149, 0.1862, 0.275, 0.472, 0.8026", \
-            "0.1687, 0.1825, 0.2198, 0.3098, 0.5082, 0.8368", \
-            "0.2374, 0.2512, 0.2885, 0.3783, 0.5774, 0.9061", \
-            "0.3551, 0.3689, 0.4063, 0.4957, 0.6941, 1.023", \
-            "0.4373, 0.4512, 0.4887, 0.5781, 0.7765, 1.105" \
+            "0.1379, 0.1516, 0.1889, 0.2778, 0.4767, 0.807", \
+            "0.1745, 0.1883, 0.2256, 0.3151, 0.5148, 0.8434", \
+            "0.2572, 0.2719, 0.3101, 0.3991, 0.5963, 0.925", \
+            "0.525, 0.5455, 0.59, 0.6808, 0.8779, 1.206", \
+            "0.7091, 0.7347, 0.7879, 0.882, 1.08, 1.408" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01906, 0.03044, 0.07251, 0.1895, 0.4564, 0.9016", \
-            "0.01907, 0.03044, 0.07265, 0.1897, 0.4567, 0.9016", \
-            "0.01977, 0.03106, 0.0728, 0.1899, 0.4565, 0.9017", \
-            "0.02443, 0.03498, 0.07496, 0.1903, 0.4568, 0.9016", \
-            "0.03021, 0.04043, 0.07843, 0.1915, 0.4569, 0.9017" \
+            "0.01906, 0.03043, 0.0725, 0.1895, 0.4564, 0.9016", \
+            "0.01948, 0.03082, 0.07279, 0.1899, 0.4567, 0.9016", \
+            "0.02312, 0.03373, 0.07405, 0.19, 0.4567, 0.9016", \
+            "0.04032, 0.05077, 0.08553, 0.1945, 0.4578, 0.9018", \
+            "0.0564, 0.06856, 0.101, 0.2016, 0.4606, 0.9032" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.004106, 0.004479, 0.005028, 0.00534, 0.005691, 0.005351", \
-            "0.003839, 0.004158, 0.004641, 0.004697, 0.005075, 0.005115", \
-            "0.004367, 0.004472, 0.004811, 0.005137, 0.005548, 0.005654", \
-            "0.008633, 0.008232, 0.00812, 0.008304, 0.00856, 0.008733", \
-            "0.01504, 0.01408, 0.0135, 0.01342, 0.01359, 0.01375" \
+            "0.004074, 0.004408, 0.004958, 0.005314, 0.005403, 0.006276", \
+            "0.00419, 0.004178, 0.004495, 0.00488, 0.005269, 0.005333", \
+            "0.007116, 0.006567, 0.005797, 0.005661, 0.005901, 0.006038", \
+            "0.01884, 0.01758, 0.01638, 0.01498, 0.01393, 0.01391", \
+            "0.03438, 0.03246, 0.03022, 0.02881, 0.02739, 0.02663" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01898, 0.01945, 0.02001, 0.02018, 0.0202, 0.01978", \
-            "0.01878, 0.01919, 0.01972, 0.01973, 0.01951, 0.01935", \
-            "0.01924, 0.0194, 0.01986, 0.02028, 0.02052, 0.02043", \
-            "0.02339, 0.02297, 0.02294, 0.02323, 0.02352, 0.02361", \
-            "0.02975, 0.02875, 0.02819, 0.02824, 0.02848, 0.02865" \
+            "0.01895, 0.01938, 0.01995, 0.02012, 0.0202, 0.0204", \
+            "0.01871, 0.01902, 0.01954, 0.01984, 0.01995, 0.01981", \
+            "0.01834, 0.01874, 0.02001, 0.02062, 0.02078, 0.02072", \
+            "0.0262, 0.02525, 0.02512, 0.02693, 0.02859, 0.0287", \
+            "0.04186, 0.04026, 0.03862, 0.03871, 0.04052, 0.04157" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006689, 0.007065, 0.007634, 0.007943, 0.008266, 0.008027", \
-            "0.006454, 0.006784, 0.007284, 0.007349, 0.007685, 0.007719", \
-            "0.006998, 0.007109, 0.007455, 0.007784, 0.008177, 0.00828", \
-            "0.01128, 0.01088, 0.01077, 0.01096, 0.01121, 0.01139", \
-            "0.01769, 0.01673, 0.01615, 0.01608, 0.01624, 0.01641" \
+            "0.006647, 0.006983, 0.007547, 0.0079, 0.007973, 0.00862", \
+            "0.006638, 0.006721, 0.007107, 0.007502, 0.007854, 0.007912", \
+            "0.008901, 0.008522, 0.008203, 0.008337, 0.008601, 0.008739", \
+            "0.02093, 0.01967, 0.01858, 0.01782, 0.01742, 0.01752", \
+            "0.0382, 0.03631, 0.03391, 0.0326, 0.03177, 0.03144" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01629, 0.01678, 0.01735, 0.01753, 0.01759, 0.017", \
-            "0.01608, 0.01649, 0.01703, 0.01703, 0.01682, 0.01667", \
-            "0.01655, 0.01672, 0.01717, 0.01758, 0.01784, 0.01776", \
-            "0.02072, 0.02029, 0.02027, 0.02056, 0.02085, 0.02094", \
-            "0.02708, 0.02608, 0.02553, 0.02558, 0.02581, 0.02598" \
+            "0.01624, 0.0167, 0.01728, 0.01746, 0.01756, 0.01781", \
+            "0.016, 0.0163, 0.01684, 0.01715, 0.01729, 0.01715", \
+            "0.0161, 0.01637, 0.0174, 0.01796, 0.01814, 0.01808", \
+            "0.02563, 0.02458, 0.02416, 0.02553, 0.02685, 0.02697", \
+            "0.04318, 0.04153, 0.03952, 0.03919, 0.04043, 0.04121" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006633, 0.007002, 0.007545, 0.00779, 0.007786, 0.009024", \
-            "0.006295, 0.006665, 0.007238, 0.007791, 0.007545, 0.007565", \
-            "0.006503, 0.006866, 0.007391, 0.00761, 0.007879, 0.007924", \
-            "0.008907, 0.009231, 0.009755, 0.01021, 0.009856, 0.009883", \
-            "0.01283, 0.01312, 0.01362, 0.01383, 0.01459, 0.01464" \
+            "0.006734, 0.007101, 0.007649, 0.007973, 0.007858, 0.007359", \
+            "0.006305, 0.006674, 0.007218, 0.007505, 0.008255, 0.008272", \
+            "0.006462, 0.006816, 0.00735, 0.007622, 0.008745, 0.008792", \
+            "0.009231, 0.009536, 0.01001, 0.01012, 0.01108, 0.01105", \
+            "0.0134, 0.01368, 0.01414, 0.01428, 0.01427, 0.01428" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02674, 0.02719, 0.02774, 0.0279, 0.02777, 0.02773", \
-            "0.02649, 0.02696, 0.02748, 0.02766, 0.0274, 0.0272", \
-            "0.02679, 0.02724, 0.02781, 0.02806, 0.02838, 0.02825", \
-            "0.02925, 0.02965, 0.03021, 0.03045, 0.03048, 0.03044", \
-            "0.03317, 0.03354, 0.0341, 0.03447, 0.03461, 0.03466" \
+            "0.02683, 0.0273, 0.02784, 0.02806, 0.02787, 0.0276", \
+            "0.0265, 0.02696, 0.02751, 0.02759, 0.02792, 0.02774", \
+            "0.02671, 0.02716, 0.02772, 0.02788, 0.0282, 0.02809", \
+            "0.02928, 0.02973, 0.03039, 0.03074, 0.03083, 0.03088", \
+            "0.03348, 0.03389, 0.03454, 0.03498, 0.03543, 0.03546" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01575, 0.01614, 0.01669, 0.01693, 0.01682, 0.01743", \
-            "0.01531, 0.01569, 0.01624, 0.0163, 0.01649, 0.01646", \
-            "0.01552, 0.01581, 0.01632, 0.01663, 0.01714, 0.0172", \
-            "0.01829, 0.01845, 0.01886, 0.01928, 0.0197, 0.0198", \
-            "0.02275, 0.02281, 0.02312, 0.02351, 0.02366, 0.02397" \
+            "0.01579, 0.01617, 0.01672, 0.01693, 0.01708, 0.0176", \
+            "0.01523, 0.01556, 0.01609, 0.01642, 0.01641, 0.01641", \
+            "0.01573, 0.01602, 0.01654, 0.01699, 0.01704, 0.01709", \
+            "0.02314, 0.02322, 0.02397, 0.02486, 0.02517, 0.02536", \
+            "0.03658, 0.0363, 0.03655, 0.03743, 0.0381, 0.0383" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01464, 0.01514, 0.01569, 0.01586, 0.0159, 0.01597", \
-            "0.01409, 0.01456, 0.01512, 0.01509, 0.01502, 0.01505", \
-            "0.01425, 0.01464, 0.0152, 0.01556, 0.01577, 0.0158", \
-            "0.01697, 0.0172, 0.01771, 0.01811, 0.01826, 0.01832", \
-            "0.02142, 0.02152, 0.02194, 0.02237, 0.02255, 0.02263" \
+            "0.01466, 0.01515, 0.01571, 0.01604, 0.01593, 0.01626", \
+            "0.01402, 0.01443, 0.01501, 0.01536, 0.0152, 0.01523", \
+            "0.01484, 0.01506, 0.01555, 0.0159, 0.01599, 0.01605", \
+            "0.02369, 0.02353, 0.0236, 0.0238, 0.02402, 0.02413", \
+            "0.03677, 0.0363, 0.03618, 0.0363, 0.03643, 0.03655" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01119, 0.01157, 0.01212, 0.01236, 0.01231, 0.01322", \
-            "0.0108, 0.01118, 0.01174, 0.01205, 0.01202, 0.01201", \
-            "0.01101, 0.01134, 0.01186, 0.01212, 0.01251, 0.01256", \
-            "0.0136, 0.01384, 0.01431, 0.01475, 0.01478, 0.01484", \
-            "0.01779, 0.01796, 0.01837, 0.01867, 0.01913, 0.01931" \
+            "0.01126, 0.01163, 0.01219, 0.01245, 0.01247, 0.01248", \
+            "0.01077, 0.01112, 0.01166, 0.01196, 0.01234, 0.01234", \
+            "0.0111, 0.01142, 0.01194, 0.01231, 0.01289, 0.01294", \
+            "0.01618, 0.01638, 0.01699, 0.01749, 0.01813, 0.01821", \
+            "0.02499, 0.02499, 0.02535, 0.02585, 0.02619, 0.02629" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02069, 0.02116, 0.02172, 0.02188, 0.02183, 0.02185", \
-            "0.02029, 0.02076, 0.0213, 0.02138, 0.02121, 0.02112", \
-            "0.02052, 0.02094, 0.0215, 0.02181, 0.02207, 0.02202", \
-            "0.02311, 0.02342, 0.02396, 0.02428, 0.02437, 0.02438", \
-            "0.0273, 0.02753, 0.02802, 0.02842, 0.02858, 0.02865" \
+            "0.02075, 0.02122, 0.02178, 0.02205, 0.0219, 0.02193", \
+            "0.02026, 0.0207, 0.02126, 0.02148, 0.02156, 0.02148", \
+            "0.02078, 0.02111, 0.02163, 0.02189, 0.02209, 0.02207", \
+            "0.02649, 0.02663, 0.02699, 0.02727, 0.02743, 0.02751", \
+            "0.03513, 0.0351, 0.03536, 0.03564, 0.03593, 0.036" \
           );
         }
       }
@@ -470,31 +470,31 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006121;
-      rise_capacitance : 0.006121;
-      rise_capacitance_range (0.002245, 0.009997);
-      fall_capacitance : 0.00612;
-      fall_capacitance_range (0.002244, 0.009996);
+      capacitance : 0.006117;
+      rise_capacitance : 0.006115;
+      rise_capacitance_range (0.002244, 0.009986);
+      fall_capacitance : 0.006118;
+      fall_capacitance_range (0.002244, 0.009992);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006177");
+          values ("-0.0006182");
         }
         fall_power (scalar) {
-          values ("0.0006175");
+          values ("0.0006173");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006408;
-      rise_capacitance : 0.006408;
-      rise_capacitance_range (0.002355, 0.01046);
-      fall_capacitance : 0.006408;
+      capacitance : 0.006406;
+      rise_capacitance : 0.006402;
+      rise_capacitance_range (0.002355, 0.01045);
+      fall_capacitance : 0.006409;
       fall_capacitance_range (0.002355, 0.01046);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001789");
+          values ("-0.00179");
         }
         fall_power (scalar) {
           values ("0.001789");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006595;
-      rise_capacitance : 0.006594;
-      rise_capacitance_range (0.005461, 0.007724);
-      fall_capacitance : 0.006595;
-      fall_capacitance_range (0.005462, 0.007724);
+      capacitance : 0.006599;
+      rise_capacitance : 0.00661;
+      rise_capacitance_range (0.005474, 0.007756);
+      fall_capacitance : 0.006587;
+      fall_capacitance_range (0.005443, 0.007724);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001305");
+          values ("-0.001286");
         }
         fall_power (scalar) {
-          values ("0.009433");
+          values ("0.009425");
         }
       }
     }

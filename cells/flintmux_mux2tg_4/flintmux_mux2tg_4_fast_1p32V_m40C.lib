@@ -98,44 +98,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06613, 0.07584, 0.1039, 0.1743, 0.3314, 0.5936", \
-            "0.09832, 0.1081, 0.1361, 0.2065, 0.3623, 0.6241", \
-            "0.1621, 0.1751, 0.2052, 0.2754, 0.433, 0.6947", \
-            "0.2688, 0.2882, 0.3324, 0.407, 0.5636, 0.8246", \
-            "0.3428, 0.3657, 0.4214, 0.5089, 0.6686, 0.9309" \
+            "0.07946, 0.08956, 0.1178, 0.1881, 0.3454, 0.6085", \
+            "0.1309, 0.1435, 0.1737, 0.244, 0.401, 0.6628", \
+            "0.2148, 0.2326, 0.2728, 0.346, 0.5023, 0.7637", \
+            "0.3977, 0.4242, 0.4925, 0.6038, 0.779, 1.046", \
+            "0.5489, 0.5816, 0.671, 0.8245, 1.047, 1.338" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01392, 0.02276, 0.05904, 0.1608, 0.3913, 0.7755", \
-            "0.01452, 0.02323, 0.05921, 0.161, 0.3915, 0.7756", \
-            "0.02472, 0.03277, 0.06339, 0.1619, 0.3917, 0.7756", \
-            "0.05027, 0.06114, 0.08965, 0.1723, 0.3947, 0.7772", \
-            "0.07266, 0.0851, 0.1193, 0.1941, 0.4053, 0.7826" \
+            "0.01528, 0.02388, 0.05947, 0.1609, 0.3913, 0.7755", \
+            "0.0226, 0.03113, 0.06302, 0.1619, 0.392, 0.7755", \
+            "0.04026, 0.05099, 0.08042, 0.1686, 0.3938, 0.7765", \
+            "0.09058, 0.106, 0.1502, 0.2331, 0.4298, 0.7932", \
+            "0.1419, 0.161, 0.2191, 0.3242, 0.5124, 0.8509" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07143, 0.08103, 0.1064, 0.166, 0.2977, 0.5183", \
-            "0.101, 0.1106, 0.136, 0.1956, 0.3266, 0.5458", \
-            "0.163, 0.175, 0.2029, 0.2631, 0.3954, 0.6144", \
-            "0.2666, 0.2841, 0.3236, 0.3894, 0.5212, 0.74", \
-            "0.3373, 0.3583, 0.4081, 0.4856, 0.6221, 0.8424" \
+            "0.08448, 0.09431, 0.1199, 0.1795, 0.3113, 0.532", \
+            "0.1389, 0.1506, 0.1784, 0.2384, 0.3704, 0.5895", \
+            "0.2229, 0.2392, 0.2758, 0.3402, 0.4719, 0.6907", \
+            "0.4031, 0.4282, 0.4913, 0.5924, 0.7475, 0.9749", \
+            "0.5372, 0.5689, 0.6532, 0.7944, 0.9964, 1.254" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01403, 0.02175, 0.05033, 0.1302, 0.313, 0.618", \
-            "0.01436, 0.02208, 0.05046, 0.1303, 0.3136, 0.6183", \
-            "0.02369, 0.03073, 0.05558, 0.132, 0.3138, 0.6182", \
-            "0.0485, 0.05709, 0.08017, 0.1447, 0.3184, 0.6209", \
-            "0.07071, 0.08068, 0.1076, 0.1669, 0.3309, 0.6276" \
+            "0.01503, 0.02262, 0.0508, 0.1303, 0.313, 0.6181", \
+            "0.0218, 0.02915, 0.05499, 0.1322, 0.3136, 0.6182", \
+            "0.03976, 0.04843, 0.07249, 0.1409, 0.317, 0.6198", \
+            "0.09116, 0.1042, 0.1402, 0.2076, 0.3612, 0.6433", \
+            "0.1434, 0.1604, 0.2091, 0.2954, 0.4479, 0.7131" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06897, 0.07868, 0.1067, 0.1771, 0.3343, 0.5968", \
-            "0.09946, 0.1092, 0.1372, 0.2077, 0.3635, 0.6253", \
-            "0.1629, 0.1758, 0.206, 0.2762, 0.4337, 0.6955", \
-            "0.2692, 0.2886, 0.3327, 0.4073, 0.5639, 0.825", \
-            "0.343, 0.3658, 0.4216, 0.509, 0.6688, 0.9311" \
+            "0.08228, 0.0924, 0.1206, 0.191, 0.3483, 0.6117", \
+            "0.1328, 0.1454, 0.1756, 0.246, 0.4028, 0.6646", \
+            "0.2164, 0.2342, 0.2747, 0.3481, 0.5042, 0.7656", \
+            "0.4012, 0.4279, 0.4968, 0.6092, 0.7852, 1.052", \
+            "0.5539, 0.5869, 0.6772, 0.8324, 1.057, 1.349" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01391, 0.02277, 0.05904, 0.1608, 0.3913, 0.7755", \
-            "0.01448, 0.02323, 0.05923, 0.161, 0.3914, 0.7755", \
-            "0.02464, 0.0327, 0.06335, 0.1618, 0.3917, 0.7756", \
-            "0.05027, 0.0611, 0.08961, 0.1722, 0.3947, 0.7772", \
-            "0.07267, 0.08505, 0.1193, 0.1941, 0.4053, 0.7826" \
+            "0.0153, 0.0239, 0.05948, 0.1609, 0.3913, 0.7755", \
+            "0.02267, 0.03121, 0.06307, 0.1619, 0.392, 0.7755", \
+            "0.04048, 0.05127, 0.08082, 0.1688, 0.3939, 0.7765", \
+            "0.09137, 0.1069, 0.1516, 0.235, 0.431, 0.7937", \
+            "0.1431, 0.1625, 0.2213, 0.3274, 0.5157, 0.8531" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06774, 0.07734, 0.1027, 0.1622, 0.2939, 0.5144", \
-            "0.09922, 0.1088, 0.1342, 0.1938, 0.3248, 0.544", \
-            "0.1615, 0.1736, 0.2015, 0.2618, 0.394, 0.613", \
-            "0.2657, 0.2832, 0.3227, 0.3885, 0.5203, 0.7391", \
-            "0.3366, 0.3576, 0.4074, 0.4849, 0.6213, 0.8417" \
+            "0.08095, 0.09077, 0.1164, 0.176, 0.3079, 0.5284", \
+            "0.1367, 0.1484, 0.1762, 0.2363, 0.3683, 0.5874", \
+            "0.222, 0.2384, 0.2752, 0.3398, 0.4715, 0.6903", \
+            "0.4059, 0.4312, 0.4949, 0.5969, 0.753, 0.9806", \
+            "0.5406, 0.5726, 0.6578, 0.8006, 1.005, 1.263" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01398, 0.02172, 0.05031, 0.1302, 0.313, 0.6181", \
-            "0.01438, 0.02209, 0.05054, 0.1304, 0.3136, 0.6183", \
-            "0.0238, 0.03084, 0.05576, 0.1321, 0.3138, 0.6182", \
-            "0.04852, 0.05711, 0.0802, 0.1447, 0.3185, 0.6209", \
-            "0.07072, 0.08063, 0.1076, 0.1668, 0.331, 0.6277" \
+            "0.01499, 0.02257, 0.05079, 0.1303, 0.313, 0.618", \
+            "0.02184, 0.02919, 0.05503, 0.1322, 0.3137, 0.6182", \
+            "0.03999, 0.04872, 0.07284, 0.1412, 0.3171, 0.6197", \
+            "0.09193, 0.1051, 0.1416, 0.2094, 0.3624, 0.6439", \
+            "0.1446, 0.1619, 0.2111, 0.2985, 0.4512, 0.7153" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09072, 0.1004, 0.1285, 0.1989, 0.3561, 0.6183", \
-            "0.1216, 0.1313, 0.1595, 0.2305, 0.3886, 0.6504", \
-            "0.1684, 0.1781, 0.2063, 0.2773, 0.4375, 0.6993", \
-            "0.2518, 0.2616, 0.2898, 0.3606, 0.5192, 0.7811", \
-            "0.3121, 0.3222, 0.3504, 0.4211, 0.5797, 0.8416" \
+            "0.09441, 0.1041, 0.1322, 0.2027, 0.3609, 0.6238", \
+            "0.1268, 0.1365, 0.1646, 0.2358, 0.3957, 0.6576", \
+            "0.1828, 0.1925, 0.2207, 0.2915, 0.4509, 0.7128", \
+            "0.3001, 0.3099, 0.338, 0.4085, 0.567, 0.8289", \
+            "0.3714, 0.3813, 0.4094, 0.48, 0.6382, 0.9" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01394, 0.02276, 0.05904, 0.1608, 0.3913, 0.7756", \
-            "0.01385, 0.02281, 0.05908, 0.1609, 0.3916, 0.7756", \
-            "0.01392, 0.02284, 0.05913, 0.1609, 0.3916, 0.7756", \
-            "0.01453, 0.02328, 0.05924, 0.161, 0.3917, 0.7756", \
-            "0.01543, 0.02398, 0.05951, 0.1611, 0.3917, 0.7757" \
+            "0.01395, 0.02276, 0.05905, 0.1608, 0.3913, 0.7757", \
+            "0.01386, 0.0228, 0.05906, 0.161, 0.3916, 0.7755", \
+            "0.01392, 0.02285, 0.05908, 0.1609, 0.3916, 0.7757", \
+            "0.01442, 0.0232, 0.05924, 0.1609, 0.3915, 0.7756", \
+            "0.0149, 0.02354, 0.05928, 0.1611, 0.3915, 0.7755" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0969, 0.1065, 0.1319, 0.1914, 0.3233, 0.5453", \
-            "0.127, 0.1366, 0.1621, 0.2221, 0.3547, 0.5738", \
-            "0.1725, 0.1821, 0.2076, 0.2677, 0.4023, 0.6215", \
-            "0.2492, 0.2589, 0.2844, 0.3444, 0.4781, 0.6973", \
-            "0.302, 0.3118, 0.3374, 0.3973, 0.5304, 0.7497" \
+            "0.09951, 0.1091, 0.1345, 0.1941, 0.3269, 0.5489", \
+            "0.1307, 0.1403, 0.1658, 0.226, 0.3612, 0.5804", \
+            "0.1852, 0.1948, 0.2202, 0.28, 0.4132, 0.6325", \
+            "0.293, 0.3026, 0.3281, 0.3878, 0.5194, 0.7386", \
+            "0.3365, 0.3462, 0.3717, 0.4314, 0.5639, 0.7831" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01408, 0.02176, 0.05033, 0.1302, 0.313, 0.6181", \
-            "0.01403, 0.02182, 0.05037, 0.1303, 0.3136, 0.6182", \
-            "0.01408, 0.02185, 0.05046, 0.1304, 0.3135, 0.6183", \
-            "0.01451, 0.0222, 0.05058, 0.1303, 0.3135, 0.6181", \
-            "0.01516, 0.02271, 0.05087, 0.1304, 0.3135, 0.6183" \
+            "0.01406, 0.02175, 0.05033, 0.1302, 0.313, 0.6182", \
+            "0.01404, 0.02177, 0.05044, 0.1304, 0.3132, 0.6181", \
+            "0.01409, 0.02186, 0.05043, 0.1304, 0.3131, 0.6181", \
+            "0.01437, 0.02209, 0.05056, 0.1303, 0.3135, 0.6182", \
+            "0.01465, 0.02231, 0.05063, 0.1305, 0.3133, 0.6181" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07633, 0.08604, 0.1141, 0.1844, 0.3415, 0.6041", \
-            "0.1056, 0.1153, 0.1434, 0.2142, 0.372, 0.6339", \
-            "0.1549, 0.1651, 0.1934, 0.2641, 0.4228, 0.6846", \
-            "0.2414, 0.2536, 0.2833, 0.3538, 0.5116, 0.7734", \
-            "0.3019, 0.3159, 0.3479, 0.4183, 0.5759, 0.8376" \
+            "0.08122, 0.09091, 0.119, 0.1895, 0.3474, 0.6112", \
+            "0.1254, 0.1353, 0.1634, 0.2339, 0.3926, 0.6544", \
+            "0.2202, 0.2317, 0.2606, 0.331, 0.4874, 0.7491", \
+            "0.4168, 0.4333, 0.4697, 0.5407, 0.6977, 0.9592", \
+            "0.499, 0.5187, 0.564, 0.64, 0.7966, 1.058" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01386, 0.02271, 0.05903, 0.1608, 0.3913, 0.7756", \
-            "0.01392, 0.02284, 0.05912, 0.1608, 0.3916, 0.7756", \
-            "0.01591, 0.0244, 0.05959, 0.161, 0.3914, 0.7755", \
-            "0.02181, 0.03004, 0.0622, 0.1616, 0.3916, 0.7755", \
-            "0.02708, 0.03591, 0.0658, 0.1625, 0.3919, 0.7757" \
+            "0.01389, 0.02276, 0.05904, 0.1608, 0.3913, 0.7757", \
+            "0.01491, 0.02357, 0.05935, 0.161, 0.3915, 0.7755", \
+            "0.02001, 0.028, 0.061, 0.1613, 0.3913, 0.7755", \
+            "0.03571, 0.04542, 0.0733, 0.1647, 0.3924, 0.7759", \
+            "0.04967, 0.06107, 0.09087, 0.1731, 0.3944, 0.7766" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07437, 0.08398, 0.1094, 0.1688, 0.3006, 0.5207", \
-            "0.1037, 0.1133, 0.1387, 0.1987, 0.3314, 0.5507", \
-            "0.1532, 0.1631, 0.1887, 0.2486, 0.3818, 0.6011", \
-            "0.246, 0.2574, 0.2846, 0.3448, 0.4772, 0.6963", \
-            "0.3139, 0.3268, 0.3562, 0.417, 0.549, 0.768" \
+            "0.08045, 0.09005, 0.1154, 0.1749, 0.3073, 0.5298", \
+            "0.126, 0.1357, 0.1612, 0.2209, 0.3536, 0.5728", \
+            "0.2227, 0.2335, 0.26, 0.3195, 0.4502, 0.6695", \
+            "0.4405, 0.4556, 0.489, 0.5509, 0.6825, 0.9012", \
+            "0.5718, 0.5898, 0.6307, 0.6981, 0.8302, 1.049" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01402, 0.02171, 0.0503, 0.1302, 0.313, 0.6181", \
-            "0.01404, 0.02182, 0.05045, 0.1303, 0.3135, 0.6181", \
-            "0.01535, 0.02289, 0.05094, 0.1303, 0.3133, 0.6182", \
-            "0.02093, 0.02807, 0.05405, 0.1315, 0.3136, 0.6181", \
-            "0.02628, 0.03363, 0.05806, 0.1331, 0.3141, 0.6184" \
+            "0.01404, 0.02174, 0.05033, 0.1302, 0.313, 0.618", \
+            "0.01471, 0.02234, 0.05067, 0.1304, 0.3135, 0.618", \
+            "0.01925, 0.02626, 0.05268, 0.1309, 0.3134, 0.6182", \
+            "0.035, 0.0429, 0.06578, 0.1364, 0.3151, 0.6186", \
+            "0.0487, 0.05781, 0.08194, 0.1462, 0.3184, 0.6199" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09072, 0.1004, 0.1285, 0.1989, 0.3561, 0.6183", \
-            "0.1216, 0.1313, 0.1595, 0.2305, 0.3886, 0.6504", \
-            "0.1684, 0.1781, 0.2063, 0.2773, 0.4375, 0.6993", \
-            "0.2518, 0.2616, 0.2898, 0.3606, 0.5192, 0.7811", \
-            "0.3121, 0.3222, 0.3504, 0.4211, 0.5797, 0.8416" \
+            "0.09441, 0.1041, 0.1322, 0.2027, 0.3609, 0.6238", \
+            "0.1268, 0.1365, 0.1646, 0.2358, 0.3957, 0.6576", \
+            "0.2202, 0.2317, 0.2606, 0.331, 0.4874, 0.7491", \
+            "0.4168, 0.4333, 0.4697, 0.5407, 0.6977, 0.9592", \
+            "0.499, 0.5187, 0.564, 0.64, 0.7966, 1.058" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01394, 0.02276, 0.05904, 0.1608, 0.3913, 0.7756", \
-            "0.01392, 0.02284, 0.05912, 0.1609, 0.3916, 0.7756", \
-            "0.01591, 0.0244, 0.05959, 0.161, 0.3916, 0.7756", \
-            "0.02181, 0.03004, 0.0622, 0.1616, 0.3917, 0.7756", \
-            "0.02708, 0.03591, 0.0658, 0.1625, 0.3919, 0.7757" \
+            "0.01395, 0.02276, 0.05905, 0.1608, 0.3913, 0.7757", \
+            "0.01491, 0.02357, 0.05935, 0.161, 0.3916, 0.7755", \
+            "0.02001, 0.028, 0.061, 0.1613, 0.3916, 0.7757", \
+            "0.03571, 0.04542, 0.0733, 0.1647, 0.3924, 0.7759", \
+            "0.04967, 0.06107, 0.09087, 0.1731, 0.3944, 0.7766" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0969, 0.1065, 0.1319, 0.1914, 0.3233, 0.5453", \
-            "0.127, 0.1366, 0.1621, 0.2221, 0.3547, 0.5738", \
-            "0.1725, 0.1821, 0.2076, 0.2677, 0.4023, 0.6215", \
-            "0.2492, 0.2589, 0.2846, 0.3448, 0.4781, 0.6973", \
-            "0.3139, 0.3268, 0.3562, 0.417, 0.549, 0.768" \
+            "0.09951, 0.1091, 0.1345, 0.1941, 0.3269, 0.5489", \
+            "0.1307, 0.1403, 0.1658, 0.226, 0.3612, 0.5804", \
+            "0.2227, 0.2335, 0.26, 0.3195, 0.4502, 0.6695", \
+            "0.4405, 0.4556, 0.489, 0.5509, 0.6825, 0.9012", \
+            "0.5718, 0.5898, 0.6307, 0.6981, 0.8302, 1.049" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01408, 0.02176, 0.05033, 0.1302, 0.313, 0.6181", \
-            "0.01404, 0.02182, 0.05045, 0.1303, 0.3136, 0.6182", \
-            "0.01535, 0.02289, 0.05094, 0.1304, 0.3135, 0.6183", \
-            "0.02093, 0.02807, 0.05405, 0.1315, 0.3136, 0.6181", \
-            "0.02628, 0.03363, 0.05806, 0.1331, 0.3141, 0.6184" \
+            "0.01406, 0.02175, 0.05033, 0.1302, 0.313, 0.6182", \
+            "0.01471, 0.02234, 0.05067, 0.1304, 0.3135, 0.6181", \
+            "0.01925, 0.02626, 0.05268, 0.1309, 0.3134, 0.6182", \
+            "0.035, 0.0429, 0.06578, 0.1364, 0.3151, 0.6186", \
+            "0.0487, 0.05781, 0.08194, 0.1462, 0.3184, 0.6199" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01484, 0.01554, 0.01688, 0.01769, 0.01833, 0.01809", \
-            "0.0151, 0.0155, 0.01654, 0.01718, 0.01776, 0.01788", \
-            "0.0204, 0.01967, 0.01973, 0.02041, 0.02133, 0.02164", \
-            "0.04585, 0.04219, 0.03946, 0.03865, 0.03875, 0.039", \
-            "0.07898, 0.07342, 0.06757, 0.06496, 0.06412, 0.064" \
+            "0.01494, 0.01543, 0.01667, 0.01757, 0.01826, 0.01833", \
+            "0.01761, 0.01691, 0.01705, 0.01792, 0.01887, 0.01908", \
+            "0.03291, 0.02999, 0.02754, 0.02639, 0.0268, 0.02713", \
+            "0.09254, 0.08906, 0.08368, 0.07934, 0.07564, 0.07419", \
+            "0.1696, 0.1675, 0.1617, 0.1543, 0.1477, 0.1435" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03657, 0.03747, 0.03892, 0.03961, 0.03948, 0.03762", \
-            "0.03681, 0.03742, 0.03871, 0.03933, 0.03925, 0.03877", \
-            "0.04184, 0.04113, 0.04156, 0.04249, 0.04324, 0.04309", \
-            "0.06697, 0.06315, 0.06055, 0.06024, 0.06068, 0.06089", \
-            "0.1001, 0.09445, 0.08841, 0.08636, 0.08605, 0.08618" \
+            "0.0366, 0.03728, 0.0387, 0.03944, 0.03971, 0.04052", \
+            "0.03787, 0.03786, 0.03891, 0.03987, 0.04064, 0.04026", \
+            "0.04675, 0.04474, 0.04538, 0.04751, 0.04817, 0.04797", \
+            "0.1013, 0.09827, 0.09343, 0.09225, 0.09454, 0.09536", \
+            "0.179, 0.1773, 0.172, 0.1657, 0.163, 0.1635" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01828, 0.01898, 0.02032, 0.02114, 0.02159, 0.02174", \
-            "0.01856, 0.01898, 0.02004, 0.02063, 0.0212, 0.02132", \
-            "0.02387, 0.02316, 0.02322, 0.0239, 0.02484, 0.02516", \
-            "0.04934, 0.04568, 0.04295, 0.04215, 0.04225, 0.04251", \
-            "0.08248, 0.07692, 0.07106, 0.06845, 0.06761, 0.06749" \
+            "0.01838, 0.01887, 0.02011, 0.021, 0.02164, 0.02423", \
+            "0.02074, 0.02018, 0.0205, 0.02138, 0.02229, 0.0225", \
+            "0.03504, 0.03232, 0.0304, 0.02985, 0.03037, 0.0307", \
+            "0.09458, 0.09118, 0.08585, 0.08196, 0.07923, 0.07825", \
+            "0.1731, 0.1709, 0.1651, 0.1576, 0.1515, 0.1479" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0331, 0.03403, 0.03549, 0.03612, 0.03604, 0.03434", \
-            "0.0333, 0.0339, 0.03519, 0.03584, 0.03581, 0.03531", \
-            "0.03834, 0.03762, 0.03804, 0.03896, 0.03969, 0.03955", \
-            "0.06347, 0.05965, 0.05705, 0.05673, 0.05718, 0.05738", \
-            "0.09657, 0.09095, 0.08491, 0.08286, 0.08253, 0.08268" \
+            "0.03312, 0.03382, 0.03524, 0.03598, 0.03631, 0.03675", \
+            "0.03448, 0.03441, 0.0354, 0.03637, 0.03717, 0.03676", \
+            "0.0444, 0.0422, 0.04238, 0.04412, 0.04475, 0.04455", \
+            "0.1007, 0.09753, 0.0924, 0.09066, 0.09205, 0.09256", \
+            "0.1799, 0.1781, 0.1723, 0.1655, 0.1621, 0.1618" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01772, 0.01842, 0.01975, 0.02047, 0.02094, 0.02107", \
-            "0.01755, 0.01826, 0.01958, 0.02022, 0.02094, 0.02105", \
-            "0.01898, 0.01966, 0.02097, 0.02194, 0.02176, 0.0218", \
-            "0.02756, 0.0281, 0.02931, 0.03019, 0.02985, 0.02999", \
-            "0.04021, 0.04059, 0.0417, 0.04264, 0.04278, 0.04293" \
+            "0.01781, 0.01851, 0.01984, 0.02064, 0.02065, 0.02073", \
+            "0.0175, 0.0182, 0.01952, 0.02028, 0.01953, 0.01966", \
+            "0.01907, 0.01973, 0.02103, 0.02172, 0.02331, 0.02348", \
+            "0.02809, 0.02861, 0.02977, 0.03032, 0.03039, 0.03049", \
+            "0.04036, 0.0408, 0.0419, 0.04304, 0.04447, 0.04459" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04626, 0.04714, 0.04858, 0.04924, 0.04939, 0.04963", \
-            "0.04628, 0.04716, 0.0486, 0.0494, 0.04805, 0.04767", \
-            "0.0479, 0.04874, 0.05019, 0.05099, 0.05105, 0.05068", \
-            "0.05665, 0.05735, 0.05874, 0.05972, 0.06, 0.05917", \
-            "0.06935, 0.06989, 0.07121, 0.07224, 0.07179, 0.07197" \
+            "0.04635, 0.04723, 0.04867, 0.04938, 0.04938, 0.05034", \
+            "0.0462, 0.04708, 0.04851, 0.04931, 0.04815, 0.04767", \
+            "0.04781, 0.04866, 0.05013, 0.0511, 0.04965, 0.04933", \
+            "0.05666, 0.05742, 0.05894, 0.05999, 0.05974, 0.05973", \
+            "0.06924, 0.0699, 0.07135, 0.07255, 0.07158, 0.07169" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0291, 0.02984, 0.03121, 0.0319, 0.03195, 0.0321", \
-            "0.02886, 0.02953, 0.03083, 0.03136, 0.03212, 0.03222", \
-            "0.03089, 0.03122, 0.03231, 0.03303, 0.03421, 0.03434", \
-            "0.04199, 0.04165, 0.04216, 0.04307, 0.04341, 0.04354", \
-            "0.05771, 0.0568, 0.05682, 0.05758, 0.05796, 0.05837" \
+            "0.02908, 0.02979, 0.03113, 0.03187, 0.03237, 0.03235", \
+            "0.02899, 0.02946, 0.03064, 0.03133, 0.03007, 0.03017", \
+            "0.03408, 0.03405, 0.03488, 0.03592, 0.03581, 0.03601", \
+            "0.06503, 0.06326, 0.06287, 0.06401, 0.06486, 0.0652", \
+            "0.1101, 0.1067, 0.1045, 0.1045, 0.1056, 0.1062" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03095, 0.0319, 0.03337, 0.03403, 0.03441, 0.03312", \
-            "0.03053, 0.03138, 0.03282, 0.03319, 0.0335, 0.0336", \
-            "0.03234, 0.03286, 0.03418, 0.03509, 0.03467, 0.03477", \
-            "0.0433, 0.04302, 0.04382, 0.04481, 0.04539, 0.0456", \
-            "0.05901, 0.05802, 0.05828, 0.05921, 0.06, 0.06028" \
+            "0.0309, 0.0318, 0.03327, 0.03407, 0.03443, 0.03634", \
+            "0.03072, 0.03135, 0.03274, 0.03362, 0.03326, 0.03336", \
+            "0.03652, 0.03636, 0.03717, 0.03818, 0.03938, 0.03958", \
+            "0.06914, 0.06694, 0.06608, 0.06633, 0.06684, 0.06716", \
+            "0.1135, 0.1098, 0.1072, 0.1068, 0.107, 0.1073" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02341, 0.02413, 0.02548, 0.02619, 0.02644, 0.02659", \
-            "0.02321, 0.02389, 0.02521, 0.02579, 0.02653, 0.02663", \
-            "0.02493, 0.02544, 0.02664, 0.02748, 0.02799, 0.02807", \
-            "0.03478, 0.03487, 0.03573, 0.03663, 0.03663, 0.03676", \
-            "0.04896, 0.0487, 0.04926, 0.05011, 0.05037, 0.05065" \
+            "0.02345, 0.02415, 0.02548, 0.02626, 0.02651, 0.02654", \
+            "0.02324, 0.02383, 0.02508, 0.02581, 0.0248, 0.02492", \
+            "0.02658, 0.02689, 0.02796, 0.02882, 0.02956, 0.02974", \
+            "0.04656, 0.04593, 0.04632, 0.04717, 0.04762, 0.04784", \
+            "0.07522, 0.07377, 0.07319, 0.07378, 0.07503, 0.07539" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0386, 0.03952, 0.04098, 0.04163, 0.0419, 0.04138", \
-            "0.0384, 0.03927, 0.04071, 0.0413, 0.04078, 0.04063", \
-            "0.04012, 0.0408, 0.04219, 0.04304, 0.04286, 0.04272", \
-            "0.04998, 0.05018, 0.05128, 0.05227, 0.0527, 0.05238", \
-            "0.06418, 0.06396, 0.06475, 0.06573, 0.06589, 0.06613" \
+            "0.03862, 0.03951, 0.04097, 0.04172, 0.04191, 0.04334", \
+            "0.03846, 0.03921, 0.04062, 0.04146, 0.0407, 0.04052", \
+            "0.04216, 0.04251, 0.04365, 0.04464, 0.04452, 0.04445", \
+            "0.0629, 0.06218, 0.06251, 0.06316, 0.06329, 0.06345", \
+            "0.09136, 0.08985, 0.08928, 0.08969, 0.0893, 0.08947" \
           );
         }
       }
@@ -470,31 +470,31 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007516;
-      rise_capacitance : 0.007516;
-      rise_capacitance_range (0.002187, 0.01285);
-      fall_capacitance : 0.007516;
-      fall_capacitance_range (0.002187, 0.01284);
+      capacitance : 0.007502;
+      rise_capacitance : 0.007502;
+      rise_capacitance_range (0.002187, 0.01282);
+      fall_capacitance : 0.007502;
+      fall_capacitance_range (0.002186, 0.01282);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006807");
+          values ("-0.0006813");
         }
         fall_power (scalar) {
-          values ("0.0006806");
+          values ("0.0006804");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007483;
-      rise_capacitance : 0.007483;
-      rise_capacitance_range (0.002213, 0.01275);
-      fall_capacitance : 0.007483;
-      fall_capacitance_range (0.002213, 0.01275);
+      capacitance : 0.00747;
+      rise_capacitance : 0.007467;
+      rise_capacitance_range (0.002212, 0.01272);
+      fall_capacitance : 0.007472;
+      fall_capacitance_range (0.002212, 0.01273);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001985");
+          values ("-0.001986");
         }
         fall_power (scalar) {
           values ("0.001985");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006857;
-      rise_capacitance : 0.006856;
-      rise_capacitance_range (0.005641, 0.008067);
-      fall_capacitance : 0.006857;
-      fall_capacitance_range (0.005642, 0.008068);
+      capacitance : 0.006856;
+      rise_capacitance : 0.006849;
+      rise_capacitance_range (0.005643, 0.008057);
+      fall_capacitance : 0.006863;
+      fall_capacitance_range (0.005656, 0.008072);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0016");
+          values ("-0.001597");
         }
         fall_power (scalar) {
-          values ("0.01196");
+          values ("0.012");
         }
       }
     }

@@ -98,44 +98,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1552, 0.1777, 0.2456, 0.4187, 0.8078, 1.455", \
-            "0.1869, 0.2095, 0.2773, 0.4502, 0.8386, 1.486", \
-            "0.2963, 0.3192, 0.3869, 0.5598, 0.9484, 1.595", \
-            "0.5619, 0.5983, 0.6755, 0.8477, 1.235, 1.881", \
-            "0.7594, 0.8086, 0.9064, 1.081, 1.466, 2.112" \
+            "0.169, 0.1918, 0.2596, 0.4322, 0.8202, 1.467", \
+            "0.2496, 0.2748, 0.3437, 0.5167, 0.9048, 1.552", \
+            "0.4118, 0.446, 0.522, 0.6948, 1.082, 1.728", \
+            "0.7776, 0.836, 0.9574, 1.148, 1.533, 2.177", \
+            "1.087, 1.163, 1.333, 1.58, 1.979, 2.622" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03144, 0.05272, 0.1413, 0.3874, 0.9433, 1.87", \
-            "0.03158, 0.05286, 0.1415, 0.3876, 0.9432, 1.87", \
-            "0.03461, 0.05456, 0.1418, 0.3875, 0.9432, 1.87", \
-            "0.073, 0.09066, 0.1583, 0.3916, 0.9444, 1.87", \
-            "0.1117, 0.1338, 0.1926, 0.4023, 0.9483, 1.872" \
+            "0.03223, 0.05333, 0.1415, 0.3874, 0.9432, 1.87", \
+            "0.04027, 0.05974, 0.144, 0.3881, 0.9433, 1.87", \
+            "0.06426, 0.08331, 0.1559, 0.3914, 0.9445, 1.87", \
+            "0.1371, 0.1663, 0.2354, 0.4262, 0.9541, 1.874", \
+            "0.2115, 0.25, 0.341, 0.5131, 0.9889, 1.887" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1671, 0.1899, 0.2516, 0.3997, 0.7313, 1.281", \
-            "0.1941, 0.2168, 0.2785, 0.426, 0.7565, 1.306", \
-            "0.2993, 0.3222, 0.384, 0.5325, 0.863, 1.413", \
-            "0.5611, 0.5943, 0.6662, 0.8164, 1.146, 1.695", \
-            "0.7538, 0.7977, 0.8861, 1.041, 1.369, 1.918" \
+            "0.1785, 0.2014, 0.2633, 0.4113, 0.742, 1.292", \
+            "0.2544, 0.2788, 0.3421, 0.4909, 0.8211, 1.371", \
+            "0.4243, 0.4554, 0.5255, 0.6758, 1.006, 1.555", \
+            "0.795, 0.8476, 0.9562, 1.127, 1.456, 2.003", \
+            "1.103, 1.172, 1.326, 1.548, 1.899, 2.448" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03267, 0.05126, 0.1209, 0.3154, 0.7582, 1.496", \
-            "0.03274, 0.0514, 0.1211, 0.3157, 0.7582, 1.496", \
-            "0.03477, 0.05262, 0.1215, 0.3157, 0.7581, 1.496", \
-            "0.0704, 0.08587, 0.1417, 0.3234, 0.7605, 1.497", \
-            "0.1079, 0.1258, 0.1747, 0.3375, 0.7664, 1.501" \
+            "0.03312, 0.05164, 0.1211, 0.3154, 0.758, 1.496", \
+            "0.03879, 0.05641, 0.1239, 0.3165, 0.7582, 1.496", \
+            "0.06095, 0.07751, 0.1373, 0.3216, 0.7598, 1.497", \
+            "0.1347, 0.1582, 0.214, 0.3633, 0.775, 1.504", \
+            "0.211, 0.2433, 0.3164, 0.4545, 0.8212, 1.523" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1633, 0.1859, 0.2537, 0.4268, 0.816, 1.463", \
-            "0.191, 0.2135, 0.2813, 0.4543, 0.8427, 1.49", \
-            "0.2983, 0.3212, 0.3888, 0.5619, 0.9504, 1.597", \
-            "0.5631, 0.5995, 0.6766, 0.8489, 1.236, 1.882", \
-            "0.76, 0.8093, 0.907, 1.082, 1.467, 2.112" \
+            "0.1773, 0.2, 0.2678, 0.4405, 0.8287, 1.476", \
+            "0.2546, 0.2799, 0.3489, 0.5217, 0.9098, 1.557", \
+            "0.4153, 0.4497, 0.5258, 0.6987, 1.086, 1.732", \
+            "0.7824, 0.8412, 0.9637, 1.155, 1.54, 2.184", \
+            "1.096, 1.172, 1.344, 1.593, 1.994, 2.637" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03147, 0.05277, 0.1413, 0.3874, 0.9432, 1.87", \
-            "0.0316, 0.05286, 0.1415, 0.3878, 0.9432, 1.87", \
-            "0.03448, 0.05448, 0.1418, 0.3875, 0.9433, 1.87", \
-            "0.07288, 0.09054, 0.1583, 0.3916, 0.9444, 1.87", \
-            "0.1117, 0.1338, 0.1926, 0.4023, 0.9483, 1.872" \
+            "0.03228, 0.05335, 0.1415, 0.3874, 0.9433, 1.87", \
+            "0.04038, 0.05986, 0.1441, 0.3882, 0.9432, 1.87", \
+            "0.06454, 0.08364, 0.1562, 0.3914, 0.9445, 1.87", \
+            "0.1382, 0.1676, 0.2371, 0.4275, 0.9544, 1.874", \
+            "0.2135, 0.2523, 0.3446, 0.5169, 0.9905, 1.887" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1554, 0.1782, 0.2399, 0.3882, 0.7194, 1.269", \
-            "0.1874, 0.2102, 0.2718, 0.4192, 0.7495, 1.299", \
-            "0.2954, 0.3183, 0.3801, 0.5286, 0.8591, 1.409", \
-            "0.5572, 0.5906, 0.6626, 0.8128, 1.143, 1.692", \
-            "0.7502, 0.7942, 0.8827, 1.038, 1.366, 1.915" \
+            "0.1666, 0.1895, 0.2514, 0.3993, 0.7298, 1.279", \
+            "0.2484, 0.2728, 0.336, 0.4849, 0.8151, 1.365", \
+            "0.4203, 0.4515, 0.5217, 0.6721, 1.002, 1.551", \
+            "0.7946, 0.8477, 0.9572, 1.129, 1.459, 2.006", \
+            "1.108, 1.178, 1.334, 1.558, 1.911, 2.46" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03262, 0.05121, 0.1209, 0.3154, 0.758, 1.496", \
-            "0.03268, 0.05132, 0.1212, 0.3158, 0.7582, 1.496", \
-            "0.03501, 0.05272, 0.1215, 0.3158, 0.7582, 1.496", \
-            "0.07071, 0.0862, 0.1421, 0.3236, 0.7605, 1.497", \
-            "0.1081, 0.126, 0.175, 0.3377, 0.7665, 1.501" \
+            "0.03305, 0.0516, 0.1211, 0.3154, 0.7581, 1.496", \
+            "0.03877, 0.05646, 0.1239, 0.3165, 0.7582, 1.496", \
+            "0.06124, 0.07781, 0.1374, 0.3216, 0.7598, 1.497", \
+            "0.1358, 0.1596, 0.2159, 0.3647, 0.7754, 1.504", \
+            "0.2131, 0.2459, 0.3199, 0.4583, 0.8233, 1.524" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2124, 0.2349, 0.3027, 0.4757, 0.8654, 1.512", \
-            "0.2478, 0.2704, 0.3383, 0.5118, 0.9001, 1.547", \
-            "0.3421, 0.3647, 0.4328, 0.6079, 0.9962, 1.643", \
-            "0.5312, 0.5538, 0.6218, 0.7965, 1.185, 1.832", \
-            "0.6735, 0.6963, 0.7643, 0.9387, 1.327, 1.974" \
+            "0.2174, 0.24, 0.3077, 0.4813, 0.8714, 1.518", \
+            "0.2628, 0.2854, 0.3535, 0.5289, 0.9172, 1.564", \
+            "0.3614, 0.384, 0.4519, 0.6256, 1.014, 1.661", \
+            "0.5997, 0.6223, 0.6902, 0.8644, 1.253, 1.9", \
+            "0.8049, 0.8276, 0.8955, 1.07, 1.458, 2.105" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03147, 0.05277, 0.1413, 0.3874, 0.9433, 1.87", \
-            "0.03155, 0.05282, 0.1415, 0.3877, 0.9432, 1.87", \
-            "0.0315, 0.0529, 0.1414, 0.3877, 0.9433, 1.87", \
-            "0.03184, 0.05307, 0.1415, 0.3875, 0.9433, 1.87", \
-            "0.03275, 0.05364, 0.1416, 0.3876, 0.9434, 1.87" \
+            "0.03148, 0.05277, 0.1413, 0.3874, 0.9433, 1.87", \
+            "0.03155, 0.05289, 0.1414, 0.3876, 0.9432, 1.87", \
+            "0.03154, 0.0528, 0.1414, 0.3876, 0.9432, 1.87", \
+            "0.0319, 0.05308, 0.1414, 0.3876, 0.9433, 1.87", \
+            "0.03266, 0.05358, 0.1416, 0.3876, 0.9434, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2268, 0.2496, 0.3113, 0.4593, 0.7907, 1.34", \
-            "0.2612, 0.284, 0.3459, 0.4946, 0.8249, 1.375", \
-            "0.3563, 0.3791, 0.4411, 0.5905, 0.9209, 1.471", \
-            "0.5414, 0.5642, 0.6261, 0.7757, 1.106, 1.656", \
-            "0.6735, 0.6964, 0.7584, 0.9078, 1.238, 1.788" \
+            "0.2301, 0.2529, 0.3147, 0.4633, 0.7957, 1.345", \
+            "0.271, 0.2938, 0.3558, 0.5061, 0.8364, 1.386", \
+            "0.3701, 0.3929, 0.4549, 0.6046, 0.9349, 1.485", \
+            "0.6036, 0.6264, 0.6883, 0.8375, 1.168, 1.718", \
+            "0.7978, 0.8207, 0.8825, 1.031, 1.362, 1.912" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03269, 0.05127, 0.1209, 0.3154, 0.7582, 1.496", \
-            "0.03274, 0.05137, 0.1211, 0.3154, 0.7579, 1.496", \
-            "0.03276, 0.05134, 0.1212, 0.3157, 0.7582, 1.496", \
-            "0.03302, 0.0516, 0.1212, 0.3156, 0.758, 1.496", \
-            "0.03361, 0.05205, 0.1214, 0.3156, 0.7582, 1.496" \
+            "0.03269, 0.05127, 0.1209, 0.3153, 0.7581, 1.496", \
+            "0.03274, 0.05135, 0.1212, 0.3155, 0.7581, 1.496", \
+            "0.03275, 0.05137, 0.1212, 0.3156, 0.7581, 1.496", \
+            "0.033, 0.05157, 0.1211, 0.3158, 0.758, 1.496", \
+            "0.03344, 0.05192, 0.1214, 0.3158, 0.7582, 1.496" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1757, 0.1982, 0.266, 0.4388, 0.8276, 1.475", \
-            "0.2099, 0.2325, 0.3005, 0.4741, 0.8624, 1.509", \
-            "0.3046, 0.3272, 0.3951, 0.5689, 0.9573, 1.604", \
-            "0.5071, 0.5322, 0.6009, 0.7747, 1.163, 1.81", \
-            "0.6541, 0.6829, 0.7537, 0.9268, 1.315, 1.962" \
+            "0.1802, 0.2027, 0.2706, 0.444, 0.8339, 1.481", \
+            "0.2346, 0.2572, 0.3252, 0.4992, 0.8875, 1.534", \
+            "0.3795, 0.4031, 0.4711, 0.6444, 1.033, 1.68", \
+            "0.7831, 0.8154, 0.8883, 1.061, 1.448, 2.095", \
+            "1.132, 1.175, 1.261, 1.433, 1.819, 2.465" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03134, 0.05267, 0.1413, 0.3874, 0.9433, 1.87", \
-            "0.03139, 0.0528, 0.1415, 0.3876, 0.9434, 1.87", \
-            "0.03214, 0.0532, 0.1415, 0.3878, 0.9432, 1.87", \
-            "0.04078, 0.05972, 0.1436, 0.3881, 0.9432, 1.87", \
-            "0.05091, 0.06888, 0.1471, 0.3888, 0.9434, 1.87" \
+            "0.03135, 0.05268, 0.1413, 0.3874, 0.9432, 1.87", \
+            "0.03192, 0.0531, 0.1415, 0.3878, 0.9432, 1.87", \
+            "0.03583, 0.05571, 0.1422, 0.3879, 0.9433, 1.87", \
+            "0.06067, 0.07775, 0.1509, 0.3894, 0.9434, 1.87", \
+            "0.08748, 0.1075, 0.1707, 0.3941, 0.9445, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1682, 0.191, 0.2527, 0.4005, 0.732, 1.282", \
-            "0.2033, 0.2262, 0.288, 0.4362, 0.7665, 1.316", \
-            "0.2962, 0.319, 0.3808, 0.5297, 0.8601, 1.41", \
-            "0.5005, 0.5248, 0.5879, 0.737, 1.067, 1.617", \
-            "0.6567, 0.6839, 0.7495, 0.8988, 1.229, 1.778" \
+            "0.1747, 0.1975, 0.2592, 0.4077, 0.739, 1.289", \
+            "0.235, 0.2578, 0.3196, 0.4686, 0.7989, 1.349", \
+            "0.3811, 0.4044, 0.4666, 0.6154, 0.9458, 1.496", \
+            "0.7882, 0.8182, 0.8863, 1.036, 1.365, 1.915", \
+            "1.155, 1.194, 1.273, 1.425, 1.753, 2.302" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0326, 0.05121, 0.1209, 0.3154, 0.758, 1.496", \
-            "0.03265, 0.05121, 0.121, 0.3155, 0.7582, 1.496", \
-            "0.03311, 0.05161, 0.1213, 0.3155, 0.758, 1.496", \
-            "0.03951, 0.05666, 0.1236, 0.316, 0.7582, 1.496", \
-            "0.04904, 0.06521, 0.1284, 0.3173, 0.7582, 1.496" \
+            "0.0326, 0.0512, 0.1209, 0.3154, 0.7581, 1.496", \
+            "0.03299, 0.05152, 0.1212, 0.3158, 0.7581, 1.496", \
+            "0.03582, 0.05362, 0.1221, 0.316, 0.7582, 1.496", \
+            "0.05908, 0.07421, 0.1331, 0.3186, 0.7583, 1.496", \
+            "0.08516, 0.1019, 0.1542, 0.3269, 0.7605, 1.497" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2124, 0.2349, 0.3027, 0.4757, 0.8654, 1.512", \
-            "0.2478, 0.2704, 0.3383, 0.5118, 0.9001, 1.547", \
-            "0.3421, 0.3647, 0.4328, 0.6079, 0.9962, 1.643", \
-            "0.5312, 0.5538, 0.6218, 0.7965, 1.185, 1.832", \
-            "0.6735, 0.6963, 0.7643, 0.9387, 1.327, 1.974" \
+            "0.2174, 0.24, 0.3077, 0.4813, 0.8714, 1.518", \
+            "0.2628, 0.2854, 0.3535, 0.5289, 0.9172, 1.564", \
+            "0.3795, 0.4031, 0.4711, 0.6444, 1.033, 1.68", \
+            "0.7831, 0.8154, 0.8883, 1.061, 1.448, 2.095", \
+            "1.132, 1.175, 1.261, 1.433, 1.819, 2.465" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03147, 0.05277, 0.1413, 0.3874, 0.9433, 1.87", \
-            "0.03155, 0.05282, 0.1415, 0.3877, 0.9434, 1.87", \
-            "0.03214, 0.0532, 0.1415, 0.3878, 0.9433, 1.87", \
-            "0.04078, 0.05972, 0.1436, 0.3881, 0.9433, 1.87", \
-            "0.05091, 0.06888, 0.1471, 0.3888, 0.9434, 1.87" \
+            "0.03148, 0.05277, 0.1413, 0.3874, 0.9433, 1.87", \
+            "0.03192, 0.0531, 0.1415, 0.3878, 0.9432, 1.87", \
+            "0.03583, 0.05571, 0.1422, 0.3879, 0.9433, 1.87", \
+            "0.06067, 0.07775, 0.1509, 0.3894, 0.9434, 1.87", \
+            "0.08748, 0.1075, 0.1707, 0.3941, 0.9445, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2268, 0.2496, 0.3113, 0.4593, 0.7907, 1.34", \
-            "0.2612, 0.284, 0.3459, 0.4946, 0.8249, 1.375", \
-            "0.3563, 0.3791, 0.4411, 0.5905, 0.9209, 1.471", \
-            "0.5414, 0.5642, 0.6261, 0.7757, 1.106, 1.656", \
-            "0.6735, 0.6964, 0.7584, 0.9078, 1.238, 1.788" \
+            "0.2301, 0.2529, 0.3147, 0.4633, 0.7957, 1.345", \
+            "0.271, 0.2938, 0.3558, 0.5061, 0.8364, 1.386", \
+            "0.3811, 0.4044, 0.4666, 0.6154, 0.9458, 1.496", \
+            "0.7882, 0.8182, 0.8863, 1.036, 1.365, 1.915", \
+            "1.155, 1.194, 1.273, 1.425, 1.753, 2.302" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03269, 0.05127, 0.1209, 0.3154, 0.7582, 1.496", \
-            "0.03274, 0.05137, 0.1211, 0.3155, 0.7582, 1.496", \
-            "0.03311, 0.05161, 0.1213, 0.3157, 0.7582, 1.496", \
-            "0.03951, 0.05666, 0.1236, 0.316, 0.7582, 1.496", \
-            "0.04904, 0.06521, 0.1284, 0.3173, 0.7582, 1.496" \
+            "0.03269, 0.05127, 0.1209, 0.3154, 0.7581, 1.496", \
+            "0.03299, 0.05152, 0.1212, 0.3158, 0.7581, 1.496", \
+            "0.03582, 0.05362, 0.1221, 0.316, 0.7582, 1.496", \
+            "0.05908, 0.07421, 0.1331, 0.3186, 0.7583, 1.496", \
+            "0.08516, 0.1019, 0.1542, 0.3269, 0.7605, 1.497" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.009274, 0.009836, 0.01067, 0.0111, 0.01126, 0.0113", \
-            "0.00895, 0.009499, 0.01029, 0.01098, 0.01113, 0.01118", \
-            "0.009, 0.009368, 0.009998, 0.01048, 0.01076, 0.01086", \
-            "0.01159, 0.01144, 0.01167, 0.01214, 0.01255, 0.0128", \
-            "0.01602, 0.01528, 0.01505, 0.01529, 0.01566, 0.01593" \
+            "0.009287, 0.009809, 0.01064, 0.01107, 0.01138, 0.01143", \
+            "0.009055, 0.009327, 0.01002, 0.01069, 0.01095, 0.01104", \
+            "0.01083, 0.01043, 0.01018, 0.0106, 0.01098, 0.01114", \
+            "0.01913, 0.01787, 0.01678, 0.01555, 0.01529, 0.01555", \
+            "0.03039, 0.02801, 0.026, 0.02482, 0.02381, 0.02372" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02295, 0.02388, 0.02476, 0.02509, 0.02502, 0.02492", \
-            "0.02297, 0.02364, 0.0245, 0.02485, 0.02485, 0.0247", \
-            "0.02295, 0.02343, 0.02423, 0.02465, 0.0248, 0.02469", \
-            "0.02528, 0.02513, 0.02548, 0.02607, 0.02647, 0.02656", \
-            "0.0295, 0.02871, 0.0285, 0.02887, 0.02931, 0.02955" \
+            "0.02279, 0.02385, 0.02473, 0.02506, 0.02519, 0.02498", \
+            "0.02287, 0.02337, 0.02422, 0.02472, 0.02482, 0.02468", \
+            "0.02229, 0.0229, 0.02404, 0.02467, 0.02492, 0.02487", \
+            "0.02584, 0.02503, 0.02559, 0.02798, 0.02879, 0.02887", \
+            "0.03701, 0.0351, 0.03385, 0.03486, 0.03679, 0.03716" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01135, 0.01193, 0.01275, 0.01318, 0.01324, 0.01328", \
-            "0.01109, 0.01164, 0.01244, 0.01317, 0.01332, 0.01336", \
-            "0.01114, 0.01151, 0.01215, 0.01262, 0.01289, 0.01301", \
-            "0.01373, 0.01359, 0.01382, 0.01429, 0.0147, 0.01494", \
-            "0.01817, 0.01743, 0.0172, 0.01744, 0.01781, 0.01809" \
+            "0.01135, 0.0119, 0.01273, 0.01318, 0.01334, 0.01338", \
+            "0.01113, 0.01145, 0.01216, 0.01281, 0.01306, 0.01315", \
+            "0.01241, 0.01218, 0.01224, 0.01274, 0.01312, 0.01329", \
+            "0.02001, 0.01883, 0.01804, 0.01744, 0.01747, 0.01774", \
+            "0.03144, 0.02912, 0.02724, 0.02643, 0.02595, 0.02602" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02094, 0.02181, 0.02267, 0.02303, 0.02292, 0.02275", \
-            "0.02082, 0.02151, 0.02235, 0.02265, 0.02269, 0.02258", \
-            "0.02079, 0.02126, 0.02206, 0.0225, 0.02265, 0.02254", \
-            "0.02313, 0.02297, 0.02331, 0.0239, 0.02431, 0.0244", \
-            "0.02734, 0.02655, 0.02634, 0.02671, 0.02715, 0.02739" \
+            "0.02084, 0.02178, 0.02265, 0.02297, 0.02315, 0.0229", \
+            "0.0207, 0.02121, 0.02207, 0.02257, 0.02266, 0.02253", \
+            "0.02038, 0.02086, 0.02188, 0.02251, 0.02276, 0.02272", \
+            "0.02464, 0.02375, 0.02409, 0.02597, 0.02669, 0.02677", \
+            "0.03604, 0.03405, 0.03267, 0.03333, 0.03484, 0.03519" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01114, 0.01196, 0.01277, 0.01318, 0.01336, 0.01339", \
-            "0.01111, 0.01167, 0.01248, 0.01291, 0.01307, 0.01311", \
-            "0.01103, 0.01159, 0.01238, 0.01262, 0.01276, 0.0128", \
-            "0.01179, 0.01231, 0.0131, 0.01347, 0.01365, 0.01371", \
-            "0.01322, 0.01371, 0.01447, 0.01477, 0.01497, 0.01503" \
+            "0.01122, 0.01207, 0.0129, 0.01336, 0.01345, 0.0135", \
+            "0.01113, 0.01169, 0.0125, 0.01311, 0.01325, 0.01329", \
+            "0.011, 0.01156, 0.01233, 0.01278, 0.01295, 0.013", \
+            "0.01187, 0.01238, 0.01313, 0.01337, 0.01358, 0.0136", \
+            "0.01355, 0.01402, 0.01474, 0.01534, 0.01551, 0.01557" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02637, 0.02999, 0.03085, 0.03113, 0.03091, 0.03089", \
-            "0.02904, 0.02972, 0.03057, 0.03087, 0.03089, 0.03076", \
-            "0.02902, 0.0297, 0.03057, 0.03078, 0.03082, 0.03068", \
-            "0.02974, 0.03038, 0.03125, 0.03162, 0.03184, 0.03174", \
-            "0.03112, 0.03171, 0.03257, 0.03297, 0.03328, 0.03328" \
+            "0.02611, 0.03009, 0.03094, 0.0313, 0.03137, 0.03101", \
+            "0.02907, 0.02975, 0.03063, 0.03104, 0.03105, 0.03088", \
+            "0.02898, 0.02966, 0.03053, 0.03097, 0.03103, 0.03073", \
+            "0.02968, 0.03034, 0.03124, 0.03163, 0.03176, 0.03172", \
+            "0.03122, 0.03184, 0.03275, 0.03328, 0.03347, 0.03348" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01844, 0.01921, 0.02004, 0.02045, 0.02025, 0.02029", \
-            "0.01826, 0.01884, 0.01967, 0.02034, 0.02043, 0.02043", \
-            "0.01804, 0.01855, 0.01931, 0.01969, 0.01983, 0.01989", \
-            "0.01885, 0.01917, 0.01985, 0.02045, 0.02076, 0.02088", \
-            "0.02062, 0.0208, 0.02136, 0.02196, 0.02229, 0.0224" \
+            "0.01847, 0.01929, 0.02012, 0.02047, 0.02084, 0.02086", \
+            "0.01818, 0.01872, 0.01953, 0.01987, 0.02002, 0.02008", \
+            "0.01796, 0.01837, 0.01911, 0.01981, 0.02005, 0.01994", \
+            "0.02015, 0.02035, 0.02115, 0.0219, 0.02227, 0.02248", \
+            "0.02605, 0.02582, 0.02622, 0.027, 0.02749, 0.02773" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01966, 0.02064, 0.0215, 0.02187, 0.02206, 0.0221", \
-            "0.01946, 0.02018, 0.02106, 0.02149, 0.0216, 0.02163", \
-            "0.01923, 0.01986, 0.02071, 0.02108, 0.02122, 0.02127", \
-            "0.02004, 0.02045, 0.02126, 0.02184, 0.02208, 0.02218", \
-            "0.02184, 0.02206, 0.02276, 0.02341, 0.02373, 0.02386" \
+            "0.01968, 0.0207, 0.02159, 0.02204, 0.02224, 0.02227", \
+            "0.01937, 0.02002, 0.02091, 0.02133, 0.02148, 0.02153", \
+            "0.0192, 0.01967, 0.0205, 0.02101, 0.02123, 0.02131", \
+            "0.0224, 0.02238, 0.02278, 0.02335, 0.02372, 0.02389", \
+            "0.02816, 0.02776, 0.02786, 0.02829, 0.02868, 0.0289" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01479, 0.01559, 0.0164, 0.01681, 0.01681, 0.01684", \
-            "0.01468, 0.01525, 0.01607, 0.01662, 0.01675, 0.01677", \
-            "0.01454, 0.01507, 0.01585, 0.01615, 0.01629, 0.01634", \
-            "0.01532, 0.01574, 0.01647, 0.01696, 0.01721, 0.0173", \
-            "0.01692, 0.01726, 0.01792, 0.01836, 0.01863, 0.01871" \
+            "0.01484, 0.01568, 0.01651, 0.01691, 0.01714, 0.01718", \
+            "0.01466, 0.0152, 0.01601, 0.01649, 0.01664, 0.01668", \
+            "0.01448, 0.01496, 0.01572, 0.0163, 0.0165, 0.01647", \
+            "0.01601, 0.01637, 0.01714, 0.01763, 0.01793, 0.01804", \
+            "0.0198, 0.01992, 0.02048, 0.02117, 0.0215, 0.02165" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02302, 0.02531, 0.02617, 0.0265, 0.02648, 0.0265", \
-            "0.02425, 0.02495, 0.02581, 0.02618, 0.02624, 0.0262", \
-            "0.02412, 0.02478, 0.02564, 0.02593, 0.02602, 0.02597", \
-            "0.02489, 0.02542, 0.02625, 0.02673, 0.02696, 0.02696", \
-            "0.02648, 0.02689, 0.02767, 0.02819, 0.0285, 0.02857" \
+            "0.0229, 0.0254, 0.02627, 0.02667, 0.0268, 0.02664", \
+            "0.02422, 0.02489, 0.02577, 0.02618, 0.02626, 0.0262", \
+            "0.02409, 0.02466, 0.02552, 0.02599, 0.02613, 0.02602", \
+            "0.02604, 0.02636, 0.02701, 0.02749, 0.02774, 0.02781", \
+            "0.02969, 0.0298, 0.03031, 0.03079, 0.03108, 0.03119" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00724;
-      rise_capacitance : 0.007241;
-      rise_capacitance_range (0.002323, 0.01216);
-      fall_capacitance : 0.00724;
-      fall_capacitance_range (0.002323, 0.01216);
+      capacitance : 0.007233;
+      rise_capacitance : 0.007235;
+      rise_capacitance_range (0.002323, 0.01215);
+      fall_capacitance : 0.007232;
+      fall_capacitance_range (0.002322, 0.01214);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0005598");
+          values ("-0.0005603");
         }
         fall_power (scalar) {
-          values ("0.0005596");
+          values ("0.0005594");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007208;
-      rise_capacitance : 0.007208;
-      rise_capacitance_range (0.002349, 0.01207);
-      fall_capacitance : 0.007208;
-      fall_capacitance_range (0.002349, 0.01207);
+      capacitance : 0.007199;
+      rise_capacitance : 0.007202;
+      rise_capacitance_range (0.002348, 0.01205);
+      fall_capacitance : 0.007197;
+      fall_capacitance_range (0.002348, 0.01205);
       internal_power () {
         rise_power (scalar) {
           values ("-0.001419");
         }
         fall_power (scalar) {
-          values ("0.001419");
+          values ("0.001418");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006351;
-      rise_capacitance : 0.006351;
-      rise_capacitance_range (0.005286, 0.007412);
-      fall_capacitance : 0.006352;
-      fall_capacitance_range (0.005287, 0.007413);
+      capacitance : 0.006339;
+      rise_capacitance : 0.006336;
+      rise_capacitance_range (0.005274, 0.007394);
+      fall_capacitance : 0.006342;
+      fall_capacitance_range (0.00528, 0.007401);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0008843");
+          values ("-0.0008918");
         }
         fall_power (scalar) {
-          values ("0.007504");
+          values ("0.007486");
         }
       }
     }

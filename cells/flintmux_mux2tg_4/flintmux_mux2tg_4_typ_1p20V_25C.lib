@@ -98,44 +98,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09891, 0.1134, 0.1569, 0.2676, 0.5154, 0.9288", \
-            "0.1322, 0.1467, 0.1901, 0.301, 0.5481, 0.961", \
-            "0.2236, 0.2403, 0.2844, 0.395, 0.6431, 1.056", \
-            "0.3989, 0.4265, 0.4838, 0.5943, 0.8409, 1.253", \
-            "0.5219, 0.5569, 0.6324, 0.7513, 0.9964, 1.408" \
+            "0.1133, 0.1282, 0.1717, 0.2823, 0.5294, 0.9429", \
+            "0.18, 0.1975, 0.2423, 0.3528, 0.6005, 1.013", \
+            "0.3013, 0.3265, 0.3803, 0.491, 0.7376, 1.15", \
+            "0.5606, 0.601, 0.6939, 0.8353, 1.086, 1.497", \
+            "0.7854, 0.8359, 0.9625, 1.159, 1.444, 1.863" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02026, 0.03399, 0.09119, 0.2504, 0.6099, 1.209", \
-            "0.02041, 0.03417, 0.0913, 0.2506, 0.6101, 1.209", \
-            "0.02854, 0.04022, 0.09301, 0.2508, 0.6102, 1.209", \
-            "0.06064, 0.07462, 0.1148, 0.2566, 0.6121, 1.21", \
-            "0.09014, 0.1078, 0.1499, 0.2717, 0.6162, 1.213" \
+            "0.02144, 0.03488, 0.09148, 0.2504, 0.61, 1.209", \
+            "0.02936, 0.04179, 0.09425, 0.2514, 0.6104, 1.209", \
+            "0.05017, 0.06429, 0.1085, 0.2553, 0.6116, 1.21", \
+            "0.1095, 0.1315, 0.1864, 0.3034, 0.6277, 1.216", \
+            "0.17, 0.1978, 0.2729, 0.4, 0.6864, 1.242" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1067, 0.121, 0.1589, 0.248, 0.4459, 0.7755", \
-            "0.1366, 0.1509, 0.1888, 0.2776, 0.4747, 0.8032", \
-            "0.2254, 0.2413, 0.2807, 0.3702, 0.5679, 0.8966", \
-            "0.3963, 0.421, 0.472, 0.5645, 0.7615, 1.09", \
-            "0.5162, 0.5474, 0.6133, 0.7153, 0.9122, 1.24" \
+            "0.1193, 0.1338, 0.1719, 0.2609, 0.458, 0.7866", \
+            "0.1883, 0.2046, 0.2444, 0.3341, 0.5318, 0.8603", \
+            "0.3157, 0.3383, 0.3863, 0.4784, 0.6753, 1.003", \
+            "0.5779, 0.615, 0.6982, 0.8226, 1.029, 1.357", \
+            "0.8032, 0.8507, 0.9665, 1.142, 1.39, 1.734" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02082, 0.0322, 0.07406, 0.1907, 0.4575, 0.9028", \
-            "0.02087, 0.03232, 0.07424, 0.1908, 0.4576, 0.9027", \
-            "0.02773, 0.03789, 0.07692, 0.1913, 0.4579, 0.9028", \
-            "0.05818, 0.06919, 0.1005, 0.2017, 0.462, 0.9048", \
-            "0.08685, 0.1004, 0.1326, 0.2199, 0.4683, 0.9083" \
+            "0.02151, 0.03278, 0.07437, 0.1908, 0.4575, 0.9026", \
+            "0.02787, 0.03851, 0.07792, 0.1924, 0.458, 0.9027", \
+            "0.04845, 0.05966, 0.09381, 0.1993, 0.4607, 0.9039", \
+            "0.1097, 0.1273, 0.1698, 0.2564, 0.4865, 0.9145", \
+            "0.1721, 0.1953, 0.2551, 0.3535, 0.5602, 0.9569" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1037, 0.1182, 0.1617, 0.2724, 0.5201, 0.9341", \
-            "0.1342, 0.1487, 0.1922, 0.3029, 0.5502, 0.9631", \
-            "0.2248, 0.2415, 0.2855, 0.3962, 0.6443, 1.057", \
-            "0.3995, 0.4272, 0.4844, 0.5949, 0.8415, 1.254", \
-            "0.5222, 0.5573, 0.6327, 0.7516, 0.9967, 1.408" \
+            "0.1181, 0.133, 0.1765, 0.2871, 0.5343, 0.9478", \
+            "0.183, 0.2006, 0.2455, 0.3559, 0.6034, 1.016", \
+            "0.3038, 0.3291, 0.3831, 0.4938, 0.7404, 1.153", \
+            "0.565, 0.6056, 0.6994, 0.8421, 1.093, 1.504", \
+            "0.7932, 0.844, 0.9719, 1.171, 1.458, 1.878" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02028, 0.03401, 0.09118, 0.2504, 0.61, 1.209", \
-            "0.0204, 0.03419, 0.09132, 0.2505, 0.6101, 1.209", \
-            "0.0284, 0.04011, 0.09293, 0.2508, 0.6102, 1.209", \
-            "0.06058, 0.07455, 0.1147, 0.2565, 0.6121, 1.21", \
-            "0.09013, 0.1077, 0.1499, 0.2717, 0.6162, 1.213" \
+            "0.02144, 0.0349, 0.09147, 0.2504, 0.6099, 1.209", \
+            "0.02945, 0.04183, 0.09429, 0.2514, 0.6104, 1.209", \
+            "0.05045, 0.06463, 0.1088, 0.2553, 0.6115, 1.21", \
+            "0.1104, 0.1326, 0.1882, 0.3054, 0.6284, 1.216", \
+            "0.1716, 0.1997, 0.2759, 0.4039, 0.689, 1.243" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1, 0.1143, 0.1522, 0.2413, 0.4387, 0.7681", \
-            "0.1331, 0.1474, 0.1852, 0.2742, 0.4713, 0.8", \
-            "0.2228, 0.2388, 0.2782, 0.3678, 0.5655, 0.8942", \
-            "0.3942, 0.4189, 0.4699, 0.5625, 0.7595, 1.088", \
-            "0.5144, 0.5456, 0.6116, 0.7136, 0.9105, 1.238" \
+            "0.1128, 0.1273, 0.1653, 0.2543, 0.4516, 0.7816", \
+            "0.1849, 0.2012, 0.241, 0.3306, 0.5283, 0.8569", \
+            "0.3134, 0.336, 0.3842, 0.4765, 0.6733, 1.001", \
+            "0.5798, 0.6172, 0.7012, 0.8268, 1.034, 1.362", \
+            "0.8096, 0.8576, 0.9746, 1.152, 1.402, 1.747" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02078, 0.03216, 0.07405, 0.1907, 0.4576, 0.9026", \
-            "0.02085, 0.03228, 0.07423, 0.1908, 0.4577, 0.9027", \
-            "0.02795, 0.03812, 0.07703, 0.1915, 0.4579, 0.9028", \
-            "0.0583, 0.06934, 0.1006, 0.2019, 0.4621, 0.9048", \
-            "0.0869, 0.1005, 0.1327, 0.2201, 0.4684, 0.9084" \
+            "0.02146, 0.03274, 0.07436, 0.1908, 0.4576, 0.9027", \
+            "0.02789, 0.0385, 0.07794, 0.1924, 0.4581, 0.9027", \
+            "0.04872, 0.05995, 0.09405, 0.1995, 0.4606, 0.9039", \
+            "0.1106, 0.1284, 0.1714, 0.2582, 0.4874, 0.9149", \
+            "0.1735, 0.1971, 0.2576, 0.3568, 0.5633, 0.9585" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.135, 0.1495, 0.1929, 0.3036, 0.5507, 0.9655", \
-            "0.1699, 0.1845, 0.2281, 0.3399, 0.5891, 1.002", \
-            "0.2394, 0.2539, 0.2975, 0.4093, 0.6591, 1.072", \
-            "0.3652, 0.3799, 0.4234, 0.5349, 0.7841, 1.197", \
-            "0.4579, 0.4727, 0.5162, 0.6276, 0.8764, 1.289" \
+            "0.1394, 0.1539, 0.1974, 0.3081, 0.5573, 0.9722", \
+            "0.1793, 0.1938, 0.2374, 0.3493, 0.5989, 1.012", \
+            "0.2558, 0.2703, 0.3139, 0.4254, 0.6748, 1.088", \
+            "0.4285, 0.4431, 0.4866, 0.5978, 0.8461, 1.259", \
+            "0.5652, 0.58, 0.6235, 0.7346, 0.9826, 1.395" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02029, 0.03403, 0.0912, 0.2504, 0.61, 1.209", \
-            "0.0203, 0.03409, 0.0913, 0.2506, 0.6101, 1.209", \
-            "0.02026, 0.03402, 0.09128, 0.2504, 0.6101, 1.209", \
-            "0.02076, 0.03436, 0.09131, 0.2505, 0.61, 1.209", \
-            "0.02169, 0.03499, 0.09151, 0.2506, 0.6102, 1.209" \
+            "0.0203, 0.03403, 0.09119, 0.2503, 0.61, 1.209", \
+            "0.0203, 0.03408, 0.0913, 0.2505, 0.61, 1.209", \
+            "0.02029, 0.03407, 0.09121, 0.2506, 0.6102, 1.209", \
+            "0.02073, 0.03438, 0.09136, 0.2505, 0.6102, 1.209", \
+            "0.0214, 0.03482, 0.09147, 0.2504, 0.6102, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1459, 0.1602, 0.198, 0.2871, 0.4841, 0.8142", \
-            "0.1794, 0.1938, 0.2318, 0.3216, 0.5206, 0.8492", \
-            "0.2496, 0.2639, 0.3019, 0.3919, 0.5906, 0.9193", \
-            "0.3703, 0.3847, 0.4227, 0.5125, 0.7111, 1.04", \
-            "0.4557, 0.4702, 0.5083, 0.598, 0.7963, 1.125" \
+            "0.1486, 0.1629, 0.2008, 0.29, 0.4889, 0.8184", \
+            "0.1859, 0.2003, 0.2383, 0.3282, 0.5281, 0.8568", \
+            "0.2623, 0.2766, 0.3145, 0.4043, 0.6028, 0.9315", \
+            "0.4305, 0.4448, 0.4828, 0.5721, 0.7699, 1.099", \
+            "0.5537, 0.5681, 0.6061, 0.6955, 0.8933, 1.222" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02084, 0.0322, 0.07407, 0.1908, 0.4576, 0.9026", \
-            "0.02083, 0.03226, 0.0742, 0.1909, 0.4579, 0.9027", \
-            "0.02083, 0.03225, 0.07421, 0.1909, 0.4579, 0.9028", \
-            "0.02119, 0.03252, 0.07434, 0.1909, 0.4578, 0.9028", \
-            "0.0218, 0.03302, 0.07452, 0.1911, 0.4576, 0.9028" \
+            "0.02084, 0.03219, 0.07406, 0.1908, 0.4576, 0.9026", \
+            "0.02083, 0.03228, 0.07412, 0.1911, 0.4578, 0.9026", \
+            "0.02085, 0.03228, 0.07423, 0.1911, 0.4578, 0.9028", \
+            "0.02115, 0.03245, 0.07431, 0.1909, 0.4579, 0.9027", \
+            "0.02147, 0.03271, 0.07437, 0.191, 0.4576, 0.9027" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1139, 0.1284, 0.1719, 0.2824, 0.5295, 0.9434", \
-            "0.1467, 0.1612, 0.2047, 0.3158, 0.5632, 0.976", \
-            "0.2196, 0.2345, 0.2781, 0.3894, 0.638, 1.051", \
-            "0.3544, 0.3717, 0.4164, 0.5272, 0.7754, 1.188", \
-            "0.45, 0.4702, 0.5171, 0.6277, 0.8754, 1.288" \
+            "0.1184, 0.1329, 0.1764, 0.2872, 0.536, 0.9489", \
+            "0.1694, 0.184, 0.2276, 0.3389, 0.5869, 0.9998", \
+            "0.2903, 0.3063, 0.3501, 0.4607, 0.7079, 1.121", \
+            "0.6009, 0.6246, 0.6753, 0.7852, 1.032, 1.445", \
+            "0.7922, 0.822, 0.8843, 0.9967, 1.243, 1.654" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02017, 0.03397, 0.09118, 0.2504, 0.61, 1.209", \
-            "0.02022, 0.03404, 0.09128, 0.2505, 0.61, 1.209", \
-            "0.02192, 0.03517, 0.09152, 0.2504, 0.6102, 1.209", \
-            "0.02947, 0.04147, 0.0938, 0.2508, 0.6101, 1.209", \
-            "0.03689, 0.04898, 0.09742, 0.2518, 0.6103, 1.21" \
+            "0.02023, 0.03397, 0.09118, 0.2503, 0.61, 1.209", \
+            "0.02098, 0.03455, 0.0914, 0.2506, 0.6102, 1.209", \
+            "0.02588, 0.03817, 0.09245, 0.2507, 0.6102, 1.209", \
+            "0.0468, 0.05948, 0.1033, 0.253, 0.6106, 1.21", \
+            "0.06562, 0.08125, 0.1224, 0.259, 0.612, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1087, 0.123, 0.1609, 0.2498, 0.4466, 0.7769", \
-            "0.1425, 0.1568, 0.1947, 0.2838, 0.481, 0.8097", \
-            "0.2131, 0.2276, 0.2657, 0.3553, 0.5536, 0.8823", \
-            "0.3518, 0.3679, 0.4075, 0.4972, 0.695, 1.024", \
-            "0.454, 0.4724, 0.5144, 0.6047, 0.8022, 1.131" \
+            "0.1153, 0.1296, 0.1675, 0.2565, 0.4549, 0.7841", \
+            "0.1693, 0.1837, 0.2216, 0.3108, 0.5096, 0.8383", \
+            "0.2913, 0.3065, 0.3451, 0.4344, 0.6316, 0.9603", \
+            "0.6043, 0.6257, 0.6713, 0.7621, 0.9585, 1.287", \
+            "0.8372, 0.8638, 0.9191, 1.014, 1.211, 1.538" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02077, 0.03214, 0.07403, 0.1908, 0.4575, 0.9027", \
-            "0.02078, 0.03222, 0.07417, 0.1911, 0.4578, 0.9028", \
-            "0.0217, 0.03295, 0.07452, 0.191, 0.4577, 0.9028", \
-            "0.02787, 0.03819, 0.07725, 0.1916, 0.4577, 0.9028", \
-            "0.03511, 0.04519, 0.08191, 0.1935, 0.4582, 0.9028" \
+            "0.02079, 0.03216, 0.07403, 0.1908, 0.4576, 0.9027", \
+            "0.02126, 0.03255, 0.07436, 0.1911, 0.4577, 0.9027", \
+            "0.02499, 0.03545, 0.07564, 0.1911, 0.4579, 0.9027", \
+            "0.04528, 0.05546, 0.08889, 0.1961, 0.4586, 0.9028", \
+            "0.06372, 0.07585, 0.1077, 0.2053, 0.4618, 0.904" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.135, 0.1495, 0.1929, 0.3036, 0.5507, 0.9655", \
-            "0.1699, 0.1845, 0.2281, 0.3399, 0.5891, 1.002", \
-            "0.2394, 0.2539, 0.2975, 0.4093, 0.6591, 1.072", \
-            "0.3652, 0.3799, 0.4234, 0.5349, 0.7841, 1.197", \
-            "0.4579, 0.4727, 0.5171, 0.6277, 0.8764, 1.289" \
+            "0.1394, 0.1539, 0.1974, 0.3081, 0.5573, 0.9722", \
+            "0.1793, 0.1938, 0.2374, 0.3493, 0.5989, 1.012", \
+            "0.2903, 0.3063, 0.3501, 0.4607, 0.7079, 1.121", \
+            "0.6009, 0.6246, 0.6753, 0.7852, 1.032, 1.445", \
+            "0.7922, 0.822, 0.8843, 0.9967, 1.243, 1.654" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02029, 0.03403, 0.0912, 0.2504, 0.61, 1.209", \
-            "0.0203, 0.03409, 0.0913, 0.2506, 0.6101, 1.209", \
-            "0.02192, 0.03517, 0.09152, 0.2504, 0.6102, 1.209", \
-            "0.02947, 0.04147, 0.0938, 0.2508, 0.6101, 1.209", \
-            "0.03689, 0.04898, 0.09742, 0.2518, 0.6103, 1.21" \
+            "0.0203, 0.03403, 0.09119, 0.2503, 0.61, 1.209", \
+            "0.02098, 0.03455, 0.0914, 0.2506, 0.6102, 1.209", \
+            "0.02588, 0.03817, 0.09245, 0.2507, 0.6102, 1.209", \
+            "0.0468, 0.05948, 0.1033, 0.253, 0.6106, 1.21", \
+            "0.06562, 0.08125, 0.1224, 0.259, 0.612, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1459, 0.1602, 0.198, 0.2871, 0.4841, 0.8142", \
-            "0.1794, 0.1938, 0.2318, 0.3216, 0.5206, 0.8492", \
-            "0.2496, 0.2639, 0.3019, 0.3919, 0.5906, 0.9193", \
-            "0.3703, 0.3847, 0.4227, 0.5125, 0.7111, 1.04", \
-            "0.4557, 0.4724, 0.5144, 0.6047, 0.8022, 1.131" \
+            "0.1486, 0.1629, 0.2008, 0.29, 0.4889, 0.8184", \
+            "0.1859, 0.2003, 0.2383, 0.3282, 0.5281, 0.8568", \
+            "0.2913, 0.3065, 0.3451, 0.4344, 0.6316, 0.9603", \
+            "0.6043, 0.6257, 0.6713, 0.7621, 0.9585, 1.287", \
+            "0.8372, 0.8638, 0.9191, 1.014, 1.211, 1.538" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02084, 0.0322, 0.07407, 0.1908, 0.4576, 0.9027", \
-            "0.02083, 0.03226, 0.0742, 0.1911, 0.4579, 0.9028", \
-            "0.0217, 0.03295, 0.07452, 0.191, 0.4579, 0.9028", \
-            "0.02787, 0.03819, 0.07725, 0.1916, 0.4578, 0.9028", \
-            "0.03511, 0.04519, 0.08191, 0.1935, 0.4582, 0.9028" \
+            "0.02084, 0.03219, 0.07406, 0.1908, 0.4576, 0.9027", \
+            "0.02126, 0.03255, 0.07436, 0.1911, 0.4578, 0.9027", \
+            "0.02499, 0.03545, 0.07564, 0.1911, 0.4579, 0.9028", \
+            "0.04528, 0.05546, 0.08889, 0.1961, 0.4586, 0.9028", \
+            "0.06372, 0.07585, 0.1077, 0.2053, 0.4618, 0.904" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01175, 0.01243, 0.01352, 0.01417, 0.01467, 0.01439", \
-            "0.0114, 0.01202, 0.013, 0.01351, 0.01392, 0.01402", \
-            "0.01239, 0.01257, 0.01324, 0.01394, 0.01451, 0.01472", \
-            "0.02015, 0.01914, 0.0188, 0.01914, 0.01967, 0.02004", \
-            "0.03159, 0.02926, 0.02783, 0.02757, 0.02784, 0.02816" \
+            "0.01171, 0.01232, 0.0134, 0.01412, 0.01451, 0.01513", \
+            "0.01201, 0.01204, 0.0127, 0.01352, 0.01394, 0.01408", \
+            "0.01667, 0.0157, 0.01482, 0.01484, 0.01536, 0.01565", \
+            "0.03826, 0.03529, 0.03276, 0.03088, 0.02964, 0.02972", \
+            "0.06795, 0.06368, 0.05829, 0.05538, 0.05328, 0.05226" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02928, 0.03014, 0.0313, 0.03173, 0.03181, 0.0315", \
-            "0.02901, 0.02981, 0.03091, 0.03122, 0.03074, 0.03056", \
-            "0.02982, 0.03012, 0.03103, 0.03184, 0.03218, 0.03202", \
-            "0.03721, 0.03612, 0.03597, 0.03652, 0.03708, 0.03726", \
-            "0.04837, 0.04598, 0.0446, 0.04462, 0.04507, 0.0454" \
+            "0.02921, 0.03002, 0.03118, 0.03162, 0.03185, 0.03143", \
+            "0.02898, 0.02949, 0.03053, 0.03129, 0.03131, 0.03105", \
+            "0.02937, 0.02951, 0.03129, 0.03242, 0.0328, 0.03268", \
+            "0.04605, 0.04344, 0.042, 0.04405, 0.04655, 0.04674", \
+            "0.0762, 0.07235, 0.06752, 0.06633, 0.06829, 0.06974" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01446, 0.01514, 0.01623, 0.01685, 0.01722, 0.01733", \
-            "0.01415, 0.01477, 0.01576, 0.01623, 0.01664, 0.01673", \
-            "0.01514, 0.01533, 0.016, 0.01671, 0.01725, 0.01747", \
-            "0.02291, 0.0219, 0.02157, 0.0219, 0.02244, 0.02279", \
-            "0.03435, 0.03202, 0.03059, 0.03034, 0.03061, 0.03093" \
+            "0.01442, 0.01503, 0.0161, 0.01681, 0.01724, 0.01708", \
+            "0.01458, 0.01472, 0.01545, 0.01627, 0.01664, 0.01678", \
+            "0.01849, 0.01771, 0.01728, 0.01759, 0.01812, 0.01841", \
+            "0.03947, 0.03658, 0.03425, 0.03303, 0.03248, 0.03268", \
+            "0.06959, 0.06538, 0.06007, 0.05741, 0.05596, 0.0554" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02656, 0.02745, 0.0286, 0.02902, 0.02904, 0.02861", \
-            "0.02624, 0.02704, 0.02815, 0.0284, 0.02797, 0.02767", \
-            "0.02704, 0.02734, 0.02824, 0.02905, 0.02942, 0.02925", \
-            "0.03443, 0.03334, 0.03318, 0.03374, 0.0343, 0.03448", \
-            "0.0456, 0.0432, 0.04183, 0.04184, 0.04229, 0.04262" \
+            "0.02649, 0.02731, 0.02847, 0.02891, 0.02914, 0.02929", \
+            "0.02622, 0.02671, 0.02775, 0.02854, 0.02858, 0.02832", \
+            "0.02719, 0.02716, 0.0286, 0.02965, 0.03003, 0.02992", \
+            "0.04489, 0.04222, 0.04054, 0.04202, 0.044, 0.04417", \
+            "0.07557, 0.07166, 0.06661, 0.06508, 0.06642, 0.06749" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01425, 0.01493, 0.01601, 0.01659, 0.01687, 0.01823", \
-            "0.01391, 0.01459, 0.01569, 0.01646, 0.01659, 0.01665", \
-            "0.01409, 0.01476, 0.01583, 0.01647, 0.0164, 0.01647", \
-            "0.01647, 0.01708, 0.01811, 0.01893, 0.01951, 0.01984", \
-            "0.02041, 0.02094, 0.02192, 0.02255, 0.02318, 0.02328" \
+            "0.01435, 0.01503, 0.01611, 0.01678, 0.01658, 0.01643", \
+            "0.01391, 0.01459, 0.01567, 0.0163, 0.01739, 0.01748", \
+            "0.01405, 0.01471, 0.01577, 0.01659, 0.01757, 0.01767", \
+            "0.01685, 0.01744, 0.01841, 0.019, 0.02006, 0.02016", \
+            "0.02109, 0.02162, 0.02255, 0.02325, 0.02337, 0.02348" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.037, 0.03786, 0.039, 0.03943, 0.03939, 0.03914", \
-            "0.03676, 0.03762, 0.03879, 0.0392, 0.03931, 0.03899", \
-            "0.03705, 0.03789, 0.03903, 0.03963, 0.03965, 0.0394", \
-            "0.03948, 0.04024, 0.04138, 0.04191, 0.04188, 0.04181", \
-            "0.0434, 0.04409, 0.04521, 0.04593, 0.04646, 0.04619" \
+            "0.0371, 0.03797, 0.03911, 0.03959, 0.03944, 0.03853", \
+            "0.03676, 0.03762, 0.03876, 0.03951, 0.03992, 0.03968", \
+            "0.03696, 0.0378, 0.03895, 0.0394, 0.03956, 0.03931", \
+            "0.03958, 0.04037, 0.0416, 0.04235, 0.04225, 0.04256", \
+            "0.04382, 0.04455, 0.04576, 0.04643, 0.04663, 0.04673" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02339, 0.02409, 0.0252, 0.02577, 0.02575, 0.02575", \
-            "0.02291, 0.02361, 0.02466, 0.02553, 0.02538, 0.02541", \
-            "0.02307, 0.02361, 0.0246, 0.02513, 0.02594, 0.02603", \
-            "0.02611, 0.02632, 0.02707, 0.02781, 0.02803, 0.0282", \
-            "0.03104, 0.031, 0.03152, 0.03225, 0.03276, 0.0329" \
+            "0.02342, 0.02412, 0.02521, 0.02575, 0.02613, 0.02663", \
+            "0.02281, 0.02341, 0.02445, 0.02484, 0.02573, 0.0257", \
+            "0.02339, 0.02378, 0.02467, 0.02535, 0.0264, 0.02654", \
+            "0.03218, 0.03194, 0.03266, 0.03381, 0.03441, 0.03464", \
+            "0.04798, 0.04691, 0.04683, 0.04777, 0.04865, 0.04903" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02496, 0.02587, 0.02703, 0.02748, 0.0276, 0.02815", \
-            "0.02436, 0.02524, 0.02638, 0.02679, 0.02636, 0.02642", \
-            "0.02445, 0.02516, 0.0263, 0.02699, 0.02766, 0.02776", \
-            "0.02738, 0.02771, 0.02867, 0.02952, 0.02998, 0.03014", \
-            "0.03228, 0.03229, 0.03303, 0.03388, 0.03432, 0.03451" \
+            "0.02496, 0.02585, 0.02703, 0.02764, 0.0278, 0.0278", \
+            "0.02424, 0.025, 0.02616, 0.02693, 0.02722, 0.02728", \
+            "0.02507, 0.02546, 0.02646, 0.02739, 0.02804, 0.02818", \
+            "0.0352, 0.0347, 0.03489, 0.03547, 0.03601, 0.03626", \
+            "0.05049, 0.04918, 0.0488, 0.04917, 0.04961, 0.0499" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01882, 0.01951, 0.0206, 0.02118, 0.02131, 0.02199", \
-            "0.01841, 0.0191, 0.02018, 0.021, 0.02099, 0.02103", \
-            "0.01858, 0.01919, 0.02021, 0.0208, 0.02117, 0.02125", \
-            "0.02129, 0.0217, 0.02259, 0.02337, 0.02377, 0.02402", \
-            "0.02572, 0.02597, 0.02672, 0.0274, 0.02797, 0.02809" \
+            "0.01888, 0.01957, 0.02066, 0.02127, 0.02135, 0.02153", \
+            "0.01836, 0.019, 0.02006, 0.02057, 0.02156, 0.02159", \
+            "0.01872, 0.01924, 0.02022, 0.02097, 0.02199, 0.0221", \
+            "0.02452, 0.02469, 0.02554, 0.02641, 0.02724, 0.0274", \
+            "0.03453, 0.03427, 0.03469, 0.03551, 0.03601, 0.03625" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03098, 0.03186, 0.03302, 0.03345, 0.03349, 0.03364", \
-            "0.03056, 0.03143, 0.03259, 0.03299, 0.03283, 0.0327", \
-            "0.03075, 0.03152, 0.03266, 0.03331, 0.03366, 0.03358", \
-            "0.03343, 0.03398, 0.03503, 0.03571, 0.03593, 0.03598", \
-            "0.03784, 0.03819, 0.03912, 0.0399, 0.04039, 0.04035" \
+            "0.03103, 0.03191, 0.03307, 0.03361, 0.03362, 0.03317", \
+            "0.0305, 0.03131, 0.03246, 0.03322, 0.03357, 0.03348", \
+            "0.03101, 0.03163, 0.0327, 0.03339, 0.0338, 0.03374", \
+            "0.03739, 0.03754, 0.03824, 0.03891, 0.03913, 0.03941", \
+            "0.04715, 0.04686, 0.04728, 0.0478, 0.04812, 0.04831" \
           );
         }
       }
@@ -470,28 +470,28 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007354;
-      rise_capacitance : 0.007354;
-      rise_capacitance_range (0.002245, 0.01246);
-      fall_capacitance : 0.007353;
-      fall_capacitance_range (0.002244, 0.01246);
+      capacitance : 0.007346;
+      rise_capacitance : 0.007346;
+      rise_capacitance_range (0.002244, 0.01245);
+      fall_capacitance : 0.007346;
+      fall_capacitance_range (0.002244, 0.01245);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006177");
+          values ("-0.0006182");
         }
         fall_power (scalar) {
-          values ("0.0006175");
+          values ("0.0006173");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007321;
-      rise_capacitance : 0.007321;
-      rise_capacitance_range (0.002271, 0.01237);
-      fall_capacitance : 0.007321;
-      fall_capacitance_range (0.00227, 0.01237);
+      capacitance : 0.007314;
+      rise_capacitance : 0.007312;
+      rise_capacitance_range (0.00227, 0.01235);
+      fall_capacitance : 0.007316;
+      fall_capacitance_range (0.00227, 0.01236);
       internal_power () {
         rise_power (scalar) {
           values ("-0.001688");
@@ -504,17 +504,17 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006595;
-      rise_capacitance : 0.006595;
-      rise_capacitance_range (0.005458, 0.007728);
-      fall_capacitance : 0.006595;
-      fall_capacitance_range (0.005458, 0.007729);
+      capacitance : 0.006598;
+      rise_capacitance : 0.006605;
+      rise_capacitance_range (0.005463, 0.007745);
+      fall_capacitance : 0.006592;
+      fall_capacitance_range (0.00546, 0.007726);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001302");
+          values ("-0.001283");
         }
         fall_power (scalar) {
-          values ("0.009438");
+          values ("0.00943");
         }
       }
     }

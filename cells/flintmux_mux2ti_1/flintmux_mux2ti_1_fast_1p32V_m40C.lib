@@ -98,44 +98,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06617, 0.07695, 0.1069, 0.1781, 0.3355, 0.5983", \
-            "0.08948, 0.1003, 0.1302, 0.2014, 0.3588, 0.6209", \
-            "0.1358, 0.1485, 0.1805, 0.2524, 0.4105, 0.6726", \
-            "0.23, 0.2478, 0.2886, 0.3642, 0.523, 0.7853", \
-            "0.3058, 0.3271, 0.3769, 0.4601, 0.6228, 0.8875" \
+            "0.06923, 0.08005, 0.11, 0.1812, 0.3394, 0.6031", \
+            "0.1002, 0.1116, 0.1422, 0.2139, 0.3722, 0.6341", \
+            "0.1527, 0.1669, 0.2012, 0.2737, 0.4316, 0.6938", \
+            "0.2845, 0.306, 0.3568, 0.4426, 0.6058, 0.8689", \
+            "0.4084, 0.435, 0.5009, 0.6088, 0.7879, 1.061" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01733, 0.02678, 0.06254, 0.1631, 0.3934, 0.7775", \
-            "0.01777, 0.02715, 0.06273, 0.1633, 0.3937, 0.7776", \
-            "0.02375, 0.03292, 0.06626, 0.1645, 0.3941, 0.7775", \
-            "0.04053, 0.0515, 0.08207, 0.172, 0.3972, 0.7795", \
-            "0.05565, 0.06842, 0.1015, 0.1856, 0.4061, 0.7853" \
+            "0.01744, 0.02689, 0.0626, 0.1632, 0.3934, 0.7776", \
+            "0.01942, 0.0288, 0.06382, 0.1636, 0.3936, 0.7777", \
+            "0.02792, 0.03761, 0.06979, 0.1659, 0.3947, 0.7781", \
+            "0.05346, 0.06672, 0.1018, 0.1876, 0.4049, 0.7826", \
+            "0.07962, 0.09569, 0.1395, 0.2269, 0.4349, 0.8031" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0742, 0.08532, 0.1134, 0.1747, 0.3068, 0.5268", \
-            "0.09589, 0.1068, 0.1351, 0.1966, 0.3289, 0.5484", \
-            "0.1373, 0.15, 0.1808, 0.2437, 0.3769, 0.5964", \
-            "0.2157, 0.2327, 0.2716, 0.3402, 0.475, 0.695", \
-            "0.2701, 0.2902, 0.3372, 0.414, 0.5544, 0.7778" \
+            "0.07665, 0.08783, 0.1159, 0.1773, 0.3096, 0.5313", \
+            "0.1038, 0.1153, 0.1445, 0.2065, 0.3401, 0.5596", \
+            "0.1529, 0.1668, 0.1997, 0.2638, 0.3971, 0.6168", \
+            "0.2645, 0.2849, 0.3331, 0.4129, 0.5549, 0.7773", \
+            "0.3516, 0.3772, 0.4396, 0.5414, 0.7041, 0.9411" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01804, 0.02637, 0.05487, 0.133, 0.3147, 0.6198", \
-            "0.01836, 0.02669, 0.05514, 0.1332, 0.3152, 0.6199", \
-            "0.0242, 0.03254, 0.05968, 0.1355, 0.3159, 0.62", \
-            "0.04003, 0.04962, 0.07595, 0.1457, 0.3209, 0.6228", \
-            "0.05473, 0.06568, 0.09424, 0.1614, 0.3329, 0.6309" \
+            "0.01811, 0.02645, 0.05492, 0.133, 0.3148, 0.6198", \
+            "0.01989, 0.02825, 0.05639, 0.1339, 0.3154, 0.6199", \
+            "0.02785, 0.03659, 0.06338, 0.1376, 0.3167, 0.6206", \
+            "0.05319, 0.06473, 0.09514, 0.1645, 0.3331, 0.6285", \
+            "0.07983, 0.09393, 0.1319, 0.2065, 0.3722, 0.6591" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06475, 0.07547, 0.1054, 0.1765, 0.3337, 0.5964", \
-            "0.08897, 0.09969, 0.1296, 0.2007, 0.3581, 0.6202", \
-            "0.1358, 0.1485, 0.1804, 0.2523, 0.4105, 0.6725", \
-            "0.2301, 0.248, 0.2888, 0.3644, 0.5231, 0.7855", \
-            "0.3058, 0.3272, 0.3771, 0.4602, 0.623, 0.8877" \
+            "0.06807, 0.07883, 0.1087, 0.1799, 0.3379, 0.6016", \
+            "0.1008, 0.1123, 0.143, 0.2145, 0.3726, 0.6346", \
+            "0.1567, 0.1714, 0.2065, 0.2793, 0.4373, 0.6995", \
+            "0.3008, 0.3235, 0.3777, 0.468, 0.6336, 0.8974", \
+            "0.4409, 0.4692, 0.5404, 0.658, 0.8446, 1.121" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01714, 0.02657, 0.06238, 0.1631, 0.3934, 0.7775", \
-            "0.01765, 0.02696, 0.06261, 0.1633, 0.3937, 0.7776", \
-            "0.02377, 0.03294, 0.0662, 0.1645, 0.3941, 0.7775", \
-            "0.04062, 0.0516, 0.08205, 0.172, 0.3972, 0.7797", \
-            "0.05577, 0.06852, 0.1016, 0.1855, 0.4061, 0.7854" \
+            "0.01728, 0.02672, 0.06247, 0.1631, 0.3933, 0.7776", \
+            "0.01962, 0.02901, 0.06391, 0.1636, 0.3936, 0.7777", \
+            "0.02906, 0.03895, 0.07096, 0.1664, 0.3949, 0.7782", \
+            "0.05742, 0.07155, 0.1087, 0.1941, 0.4083, 0.7839", \
+            "0.08685, 0.1042, 0.1517, 0.2429, 0.4467, 0.8094" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07635, 0.08748, 0.1157, 0.177, 0.3085, 0.5291", \
-            "0.09722, 0.1082, 0.1365, 0.1981, 0.3303, 0.5498", \
-            "0.138, 0.1507, 0.1815, 0.2445, 0.3778, 0.5973", \
-            "0.216, 0.233, 0.2719, 0.3405, 0.4755, 0.6955", \
-            "0.2704, 0.2905, 0.3373, 0.4142, 0.5546, 0.7781" \
+            "0.07873, 0.08993, 0.1181, 0.1795, 0.3121, 0.5335", \
+            "0.1055, 0.1171, 0.1464, 0.2085, 0.3421, 0.5617", \
+            "0.1571, 0.1713, 0.2048, 0.2694, 0.4029, 0.6226", \
+            "0.28, 0.3016, 0.3527, 0.4369, 0.5819, 0.8055", \
+            "0.3775, 0.4048, 0.4723, 0.583, 0.7546, 0.9963" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01808, 0.02642, 0.05495, 0.133, 0.3148, 0.6199", \
-            "0.01838, 0.02672, 0.05514, 0.1332, 0.3152, 0.6199", \
-            "0.02415, 0.03255, 0.05978, 0.1358, 0.316, 0.62", \
-            "0.03997, 0.04955, 0.07588, 0.1459, 0.3211, 0.6231", \
-            "0.05467, 0.06563, 0.09417, 0.1617, 0.333, 0.6311" \
+            "0.01817, 0.02652, 0.05504, 0.1331, 0.3148, 0.6198", \
+            "0.02006, 0.02846, 0.0566, 0.1341, 0.3155, 0.62", \
+            "0.02871, 0.03759, 0.06446, 0.1385, 0.317, 0.6207", \
+            "0.05709, 0.06932, 0.1015, 0.1715, 0.3381, 0.6308", \
+            "0.08729, 0.1026, 0.1437, 0.2222, 0.3861, 0.6687" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05025, 0.06103, 0.09089, 0.1618, 0.3193, 0.5818", \
-            "0.07585, 0.08699, 0.117, 0.1882, 0.3458, 0.6077", \
-            "0.1169, 0.131, 0.164, 0.236, 0.3944, 0.6563", \
-            "0.1939, 0.2136, 0.2594, 0.3368, 0.4956, 0.7578", \
-            "0.2525, 0.2754, 0.3318, 0.4214, 0.5854, 0.8512" \
+            "0.05589, 0.06675, 0.09675, 0.1678, 0.3254, 0.588", \
+            "0.0948, 0.1076, 0.1393, 0.2109, 0.3688, 0.6307", \
+            "0.1749, 0.1942, 0.2362, 0.3099, 0.4673, 0.7293", \
+            "0.3609, 0.3905, 0.4659, 0.5829, 0.7546, 1.018", \
+            "0.4814, 0.5175, 0.6149, 0.7793, 1.006, 1.291" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01649, 0.0261, 0.06221, 0.1631, 0.3933, 0.7775", \
-            "0.01874, 0.02776, 0.06275, 0.1633, 0.3935, 0.7777", \
-            "0.02781, 0.03706, 0.0682, 0.1655, 0.3941, 0.7777", \
-            "0.04842, 0.06098, 0.09201, 0.1764, 0.3987, 0.7805", \
-            "0.06808, 0.08197, 0.119, 0.1977, 0.4118, 0.7888" \
+            "0.0172, 0.02661, 0.06243, 0.1631, 0.3933, 0.7775", \
+            "0.02441, 0.03286, 0.06553, 0.1642, 0.3936, 0.7777", \
+            "0.04459, 0.05564, 0.08255, 0.1695, 0.3955, 0.7785", \
+            "0.1015, 0.1191, 0.1656, 0.2394, 0.4249, 0.7884", \
+            "0.1615, 0.1823, 0.2444, 0.3487, 0.5192, 0.8424" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05715, 0.06797, 0.09575, 0.1565, 0.288, 0.508", \
-            "0.08191, 0.09287, 0.1209, 0.182, 0.3141, 0.5334", \
-            "0.1206, 0.134, 0.1652, 0.2283, 0.3619, 0.581", \
-            "0.1895, 0.2078, 0.2498, 0.3192, 0.4538, 0.6737", \
-            "0.2377, 0.2593, 0.3109, 0.3919, 0.5329, 0.7569" \
+            "0.06144, 0.07231, 0.1003, 0.1612, 0.2933, 0.5133", \
+            "0.0977, 0.1099, 0.1397, 0.2016, 0.3342, 0.5534", \
+            "0.1778, 0.1952, 0.2331, 0.2987, 0.4303, 0.65", \
+            "0.3248, 0.3524, 0.4196, 0.5203, 0.6692, 0.8921", \
+            "0.3763, 0.4105, 0.4996, 0.6433, 0.8359, 1.081" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01699, 0.02538, 0.05418, 0.1326, 0.3145, 0.6197", \
-            "0.0188, 0.02677, 0.05476, 0.1329, 0.3147, 0.6195", \
-            "0.02728, 0.0354, 0.06131, 0.137, 0.3164, 0.6197", \
-            "0.04756, 0.05793, 0.08363, 0.1494, 0.3223, 0.6244", \
-            "0.06702, 0.07888, 0.109, 0.1714, 0.3375, 0.634" \
+            "0.01741, 0.02575, 0.05441, 0.1327, 0.3145, 0.6197", \
+            "0.02317, 0.031, 0.05801, 0.1344, 0.3153, 0.6196", \
+            "0.04191, 0.05076, 0.07345, 0.1417, 0.3186, 0.6213", \
+            "0.09817, 0.1123, 0.1463, 0.2028, 0.349, 0.6339", \
+            "0.1582, 0.176, 0.2244, 0.2995, 0.4309, 0.6873" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08036, 0.09112, 0.1209, 0.192, 0.3496, 0.6122", \
-            "0.107, 0.1178, 0.1477, 0.2193, 0.3765, 0.6385", \
-            "0.1444, 0.1551, 0.185, 0.2562, 0.415, 0.677", \
-            "0.2072, 0.2187, 0.2493, 0.3212, 0.4801, 0.7419", \
-            "0.2458, 0.2585, 0.2903, 0.3632, 0.5223, 0.7841" \
+            "0.08361, 0.09439, 0.1242, 0.1953, 0.3539, 0.6178", \
+            "0.1163, 0.1271, 0.157, 0.2282, 0.3872, 0.6493", \
+            "0.1652, 0.1759, 0.2058, 0.2771, 0.4352, 0.6972", \
+            "0.2376, 0.2488, 0.2789, 0.3501, 0.5072, 0.769", \
+            "0.2339, 0.2455, 0.276, 0.3475, 0.5049, 0.7668" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01736, 0.02681, 0.06258, 0.1631, 0.3933, 0.7775", \
-            "0.01739, 0.02689, 0.06262, 0.1632, 0.3935, 0.7775", \
-            "0.01745, 0.02694, 0.06249, 0.1629, 0.3937, 0.7777", \
-            "0.02043, 0.02943, 0.06411, 0.164, 0.3936, 0.777", \
-            "0.02431, 0.03321, 0.06647, 0.166, 0.3943, 0.7772" \
+            "0.01744, 0.02688, 0.0626, 0.1631, 0.3933, 0.7776", \
+            "0.0173, 0.02689, 0.06275, 0.1632, 0.3937, 0.7776", \
+            "0.01755, 0.02698, 0.06262, 0.1631, 0.3933, 0.7775", \
+            "0.01963, 0.02866, 0.06342, 0.1633, 0.3934, 0.7771", \
+            "0.02139, 0.03015, 0.06426, 0.1639, 0.3937, 0.7774" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08951, 0.1005, 0.1287, 0.1898, 0.3219, 0.5413", \
-            "0.1142, 0.1251, 0.1534, 0.2151, 0.3469, 0.5663", \
-            "0.1539, 0.1647, 0.1928, 0.2539, 0.3873, 0.6068", \
-            "0.2349, 0.2463, 0.2752, 0.3374, 0.471, 0.6902", \
-            "0.2986, 0.311, 0.3411, 0.4049, 0.5406, 0.7602" \
+            "0.09272, 0.1037, 0.1319, 0.1933, 0.3263, 0.5469", \
+            "0.1215, 0.1323, 0.1605, 0.222, 0.3552, 0.5745", \
+            "0.1728, 0.1836, 0.2117, 0.2728, 0.4056, 0.625", \
+            "0.2906, 0.3018, 0.3304, 0.3916, 0.5229, 0.7422", \
+            "0.3748, 0.3864, 0.4155, 0.4774, 0.6095, 0.829" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01808, 0.02643, 0.05498, 0.1331, 0.3148, 0.6198", \
-            "0.01807, 0.0265, 0.05498, 0.1331, 0.3151, 0.6197", \
-            "0.01787, 0.02627, 0.05476, 0.1327, 0.3148, 0.62", \
-            "0.02034, 0.02856, 0.05656, 0.1343, 0.3154, 0.6191", \
-            "0.024, 0.03205, 0.05932, 0.1376, 0.3186, 0.6204" \
+            "0.01818, 0.0265, 0.05501, 0.1331, 0.3148, 0.6199", \
+            "0.01794, 0.02641, 0.05503, 0.1334, 0.3153, 0.6197", \
+            "0.01792, 0.02629, 0.05482, 0.1331, 0.3151, 0.6199", \
+            "0.02001, 0.02814, 0.05598, 0.1334, 0.3146, 0.6192", \
+            "0.02189, 0.02981, 0.05715, 0.1343, 0.3158, 0.6198" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08036, 0.09112, 0.1209, 0.192, 0.3496, 0.6122", \
-            "0.107, 0.1178, 0.1477, 0.2193, 0.3765, 0.6385", \
-            "0.1444, 0.1551, 0.185, 0.2562, 0.415, 0.677", \
-            "0.2072, 0.2187, 0.2594, 0.3368, 0.4956, 0.7578", \
-            "0.2525, 0.2754, 0.3318, 0.4214, 0.5854, 0.8512" \
+            "0.08361, 0.09439, 0.1242, 0.1953, 0.3539, 0.6178", \
+            "0.1163, 0.1271, 0.157, 0.2282, 0.3872, 0.6493", \
+            "0.1749, 0.1942, 0.2362, 0.3099, 0.4673, 0.7293", \
+            "0.3609, 0.3905, 0.4659, 0.5829, 0.7546, 1.018", \
+            "0.4814, 0.5175, 0.6149, 0.7793, 1.006, 1.291" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01736, 0.02681, 0.06258, 0.1631, 0.3933, 0.7775", \
-            "0.01874, 0.02776, 0.06275, 0.1633, 0.3935, 0.7777", \
-            "0.02781, 0.03706, 0.0682, 0.1655, 0.3941, 0.7777", \
-            "0.04842, 0.06098, 0.09201, 0.1764, 0.3987, 0.7805", \
-            "0.06808, 0.08197, 0.119, 0.1977, 0.4118, 0.7888" \
+            "0.01744, 0.02688, 0.0626, 0.1631, 0.3933, 0.7776", \
+            "0.02441, 0.03286, 0.06553, 0.1642, 0.3937, 0.7777", \
+            "0.04459, 0.05564, 0.08255, 0.1695, 0.3955, 0.7785", \
+            "0.1015, 0.1191, 0.1656, 0.2394, 0.4249, 0.7884", \
+            "0.1615, 0.1823, 0.2444, 0.3487, 0.5192, 0.8424" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08951, 0.1005, 0.1287, 0.1898, 0.3219, 0.5413", \
-            "0.1142, 0.1251, 0.1534, 0.2151, 0.3469, 0.5663", \
-            "0.1539, 0.1647, 0.1928, 0.2539, 0.3873, 0.6068", \
-            "0.2349, 0.2463, 0.2752, 0.3374, 0.471, 0.6902", \
-            "0.2986, 0.311, 0.3411, 0.4049, 0.5406, 0.7602" \
+            "0.09272, 0.1037, 0.1319, 0.1933, 0.3263, 0.5469", \
+            "0.1215, 0.1323, 0.1605, 0.222, 0.3552, 0.5745", \
+            "0.1778, 0.1952, 0.2331, 0.2987, 0.4303, 0.65", \
+            "0.3248, 0.3524, 0.4196, 0.5203, 0.6692, 0.8921", \
+            "0.3763, 0.4105, 0.4996, 0.6433, 0.8359, 1.081" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01808, 0.02643, 0.05498, 0.1331, 0.3148, 0.6198", \
-            "0.0188, 0.02677, 0.05498, 0.1331, 0.3151, 0.6197", \
-            "0.02728, 0.0354, 0.06131, 0.137, 0.3164, 0.62", \
-            "0.04756, 0.05793, 0.08363, 0.1494, 0.3223, 0.6244", \
-            "0.06702, 0.07888, 0.109, 0.1714, 0.3375, 0.634" \
+            "0.01818, 0.0265, 0.05501, 0.1331, 0.3148, 0.6199", \
+            "0.02317, 0.031, 0.05801, 0.1344, 0.3153, 0.6197", \
+            "0.04191, 0.05076, 0.07345, 0.1417, 0.3186, 0.6213", \
+            "0.09817, 0.1123, 0.1463, 0.2028, 0.349, 0.6339", \
+            "0.1582, 0.176, 0.2244, 0.2995, 0.4309, 0.6873" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008062, 0.008215, 0.008527, 0.008731, 0.008894, 0.008959", \
-            "0.007898, 0.007983, 0.008259, 0.008454, 0.008526, 0.008573", \
-            "0.008793, 0.008717, 0.008801, 0.009025, 0.009089, 0.009169", \
-            "0.01615, 0.01566, 0.01529, 0.01521, 0.01533, 0.01542", \
-            "0.02702, 0.02617, 0.02534, 0.02495, 0.02487, 0.0249" \
+            "0.008092, 0.008231, 0.008547, 0.008824, 0.008895, 0.008847", \
+            "0.007966, 0.008014, 0.008259, 0.008559, 0.008872, 0.008926", \
+            "0.009609, 0.009416, 0.009357, 0.009523, 0.009688, 0.009776", \
+            "0.022, 0.02121, 0.0204, 0.01995, 0.01986, 0.01992", \
+            "0.04027, 0.03903, 0.03741, 0.0364, 0.03586, 0.03569" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01435, 0.01458, 0.0149, 0.0151, 0.01522, 0.01496", \
-            "0.01424, 0.01434, 0.01468, 0.01494, 0.01503, 0.01497", \
-            "0.01531, 0.01523, 0.01537, 0.01565, 0.01575, 0.01574", \
-            "0.02287, 0.02233, 0.022, 0.02203, 0.02219, 0.02228", \
-            "0.03375, 0.03284, 0.03201, 0.03175, 0.03178, 0.03187" \
+            "0.01438, 0.0146, 0.01491, 0.01517, 0.01516, 0.015", \
+            "0.01428, 0.01436, 0.01467, 0.015, 0.01513, 0.01505", \
+            "0.01562, 0.01554, 0.01576, 0.01607, 0.0163, 0.0163", \
+            "0.02705, 0.02634, 0.02591, 0.02627, 0.02669, 0.02682", \
+            "0.0457, 0.04454, 0.04306, 0.04263, 0.04289, 0.04313" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005692, 0.005853, 0.006177, 0.0064, 0.006517, 0.006503", \
-            "0.005483, 0.005571, 0.005855, 0.006072, 0.006093, 0.006138", \
-            "0.006373, 0.006297, 0.00638, 0.006608, 0.006702, 0.006779", \
-            "0.01374, 0.01325, 0.01287, 0.0128, 0.01291, 0.013", \
-            "0.02462, 0.02376, 0.02293, 0.02254, 0.02245, 0.02248" \
+            "0.005731, 0.005874, 0.006196, 0.006435, 0.006552, 0.006424", \
+            "0.005562, 0.005606, 0.005846, 0.006129, 0.006508, 0.006562", \
+            "0.007367, 0.007159, 0.007089, 0.00725, 0.007466, 0.007555", \
+            "0.02122, 0.02037, 0.01947, 0.01898, 0.01888, 0.01894", \
+            "0.04163, 0.04035, 0.03853, 0.03735, 0.03674, 0.03656" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01669, 0.01694, 0.01725, 0.01748, 0.01757, 0.01736", \
-            "0.01653, 0.01664, 0.01698, 0.01726, 0.01725, 0.01722", \
-            "0.01758, 0.0175, 0.01766, 0.01795, 0.01807, 0.01807", \
-            "0.02511, 0.02457, 0.02426, 0.02431, 0.02448, 0.0246", \
-            "0.03599, 0.03508, 0.03426, 0.03402, 0.03407, 0.03417" \
+            "0.01672, 0.01697, 0.01727, 0.01756, 0.01757, 0.01732", \
+            "0.01656, 0.01664, 0.01697, 0.01731, 0.01753, 0.01747", \
+            "0.01796, 0.01788, 0.01813, 0.01847, 0.01872, 0.01874", \
+            "0.03077, 0.03003, 0.02953, 0.0299, 0.03038, 0.03054", \
+            "0.05171, 0.05052, 0.04887, 0.04827, 0.0485, 0.04875" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004527, 0.004781, 0.00516, 0.005234, 0.005495, 0.005709", \
-            "0.004424, 0.004524, 0.00482, 0.005159, 0.005229, 0.005268", \
-            "0.007677, 0.007555, 0.007629, 0.007872, 0.00816, 0.008236", \
-            "0.02496, 0.02428, 0.0238, 0.02371, 0.02383, 0.02392", \
-            "0.04944, 0.04831, 0.04718, 0.04671, 0.04661, 0.04663" \
+            "0.004637, 0.004846, 0.005237, 0.005566, 0.005409, 0.005277", \
+            "0.004934, 0.004902, 0.005103, 0.005466, 0.005659, 0.005712", \
+            "0.01351, 0.01297, 0.01259, 0.01262, 0.01282, 0.01292", \
+            "0.058, 0.05642, 0.05409, 0.05258, 0.05187, 0.05172", \
+            "0.118, 0.116, 0.1119, 0.1086, 0.1066, 0.1057" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01931, 0.01956, 0.01995, 0.02003, 0.01999, 0.01964", \
-            "0.0195, 0.01961, 0.01993, 0.02031, 0.02027, 0.02022", \
-            "0.02302, 0.02288, 0.023, 0.02323, 0.02357, 0.02355", \
-            "0.04053, 0.03979, 0.0393, 0.03929, 0.0394, 0.03948", \
-            "0.06506, 0.06388, 0.06267, 0.06229, 0.06226, 0.06232" \
+            "0.01941, 0.01963, 0.02003, 0.02019, 0.02003, 0.01927", \
+            "0.01975, 0.01977, 0.02003, 0.02036, 0.02047, 0.02036", \
+            "0.0269, 0.02671, 0.02696, 0.02725, 0.02741, 0.02738", \
+            "0.06775, 0.06668, 0.06534, 0.06566, 0.0662, 0.06621", \
+            "0.1276, 0.126, 0.1229, 0.1208, 0.1203, 0.1202" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02065, 0.02078, 0.02102, 0.02112, 0.02134, 0.02138", \
-            "0.02085, 0.02097, 0.02126, 0.02141, 0.02134, 0.02138", \
-            "0.02255, 0.02266, 0.02295, 0.02317, 0.02322, 0.02325", \
-            "0.0311, 0.03114, 0.0314, 0.03166, 0.03195, 0.03198", \
-            "0.04346, 0.04339, 0.04351, 0.04377, 0.04388, 0.04417" \
+            "0.02072, 0.02086, 0.0211, 0.02131, 0.02144, 0.02153", \
+            "0.0208, 0.02093, 0.02122, 0.02153, 0.02174, 0.0218", \
+            "0.02325, 0.02336, 0.02364, 0.02389, 0.02376, 0.02384", \
+            "0.03292, 0.03296, 0.03324, 0.03357, 0.03367, 0.03376", \
+            "0.04459, 0.04458, 0.04482, 0.04514, 0.045, 0.04509" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01235, 0.01256, 0.01284, 0.01306, 0.01319, 0.0133", \
-            "0.01198, 0.01213, 0.01249, 0.01264, 0.0124, 0.01245", \
-            "0.01328, 0.01341, 0.01376, 0.01401, 0.01414, 0.01419", \
-            "0.0222, 0.02222, 0.02244, 0.02276, 0.02285, 0.02295", \
-            "0.03558, 0.0355, 0.03567, 0.03596, 0.03612, 0.03621" \
+            "0.01235, 0.01256, 0.01285, 0.01318, 0.01334, 0.01357", \
+            "0.01191, 0.01207, 0.01243, 0.01278, 0.01313, 0.01319", \
+            "0.01368, 0.01379, 0.01412, 0.01441, 0.01479, 0.01485", \
+            "0.02318, 0.02315, 0.02327, 0.02344, 0.02368, 0.02376", \
+            "0.0353, 0.03522, 0.0353, 0.03541, 0.03547, 0.03553" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01259, 0.01278, 0.01309, 0.01318, 0.01342, 0.01355", \
-            "0.01264, 0.01275, 0.01304, 0.01329, 0.01329, 0.01333", \
-            "0.01511, 0.01511, 0.01529, 0.01552, 0.01569, 0.01574", \
-            "0.02803, 0.02771, 0.0276, 0.02768, 0.02789, 0.02795", \
-            "0.04645, 0.04585, 0.04534, 0.04524, 0.04525, 0.0454" \
+            "0.01268, 0.01285, 0.01317, 0.01344, 0.01343, 0.0134", \
+            "0.01287, 0.01292, 0.01316, 0.0135, 0.0137, 0.01376", \
+            "0.01838, 0.01816, 0.01812, 0.01825, 0.01829, 0.01838", \
+            "0.04546, 0.04469, 0.04366, 0.04307, 0.04277, 0.04274", \
+            "0.08128, 0.08028, 0.07836, 0.07688, 0.0758, 0.07538" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01583, 0.01606, 0.01639, 0.01654, 0.01659, 0.01647", \
-            "0.01574, 0.01587, 0.01621, 0.01648, 0.01633, 0.01634", \
-            "0.01815, 0.01814, 0.01838, 0.01862, 0.01886, 0.01887", \
-            "0.03137, 0.031, 0.03087, 0.03103, 0.03113, 0.03122", \
-            "0.05032, 0.04969, 0.04917, 0.04913, 0.04919, 0.04927" \
+            "0.01588, 0.0161, 0.01644, 0.01669, 0.01669, 0.01642", \
+            "0.01583, 0.01592, 0.01623, 0.01657, 0.0168, 0.01678", \
+            "0.02029, 0.02025, 0.02054, 0.02083, 0.0211, 0.02112", \
+            "0.04546, 0.04491, 0.04431, 0.04455, 0.04494, 0.04499", \
+            "0.08146, 0.08063, 0.07911, 0.0781, 0.07789, 0.07786" \
           );
         }
       }
@@ -470,48 +470,48 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003219;
-      rise_capacitance : 0.003249;
-      rise_capacitance_range (0.002918, 0.003577);
+      capacitance : 0.003222;
+      rise_capacitance : 0.003256;
+      rise_capacitance_range (0.002917, 0.003591);
       fall_capacitance : 0.003188;
-      fall_capacitance_range (0.002854, 0.003522);
+      fall_capacitance_range (0.002852, 0.003523);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002244");
+          values ("-0.002241");
         }
         fall_power (scalar) {
-          values ("0.002272");
+          values ("0.002274");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003191;
-      rise_capacitance : 0.003222;
-      rise_capacitance_range (0.002834, 0.003605);
-      fall_capacitance : 0.003161;
-      fall_capacitance_range (0.00277, 0.00355);
+      capacitance : 0.003194;
+      rise_capacitance : 0.003229;
+      rise_capacitance_range (0.002834, 0.003618);
+      fall_capacitance : 0.00316;
+      fall_capacitance_range (0.002769, 0.003551);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00269");
+          values ("-0.002687");
         }
         fall_power (scalar) {
-          values ("0.002709");
+          values ("0.002711");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006622;
-      rise_capacitance : 0.006589;
-      rise_capacitance_range (0.005213, 0.007957);
+      capacitance : 0.006613;
+      rise_capacitance : 0.006571;
+      rise_capacitance_range (0.005208, 0.007933);
       fall_capacitance : 0.006655;
-      fall_capacitance_range (0.005388, 0.007957);
+      fall_capacitance_range (0.005401, 0.007952);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001222");
+          values ("-0.001223");
         }
         fall_power (scalar) {
           values ("0.01049");

@@ -98,44 +98,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1513, 0.1761, 0.2474, 0.4218, 0.811, 1.458", \
-            "0.1821, 0.2069, 0.2783, 0.4531, 0.8422, 1.49", \
-            "0.2666, 0.2919, 0.3635, 0.5387, 0.9279, 1.575", \
-            "0.477, 0.511, 0.5913, 0.7679, 1.157, 1.805", \
-            "0.6445, 0.6882, 0.7823, 0.9627, 1.352, 1.999" \
+            "0.1556, 0.1803, 0.2517, 0.4268, 0.8181, 1.465", \
+            "0.2008, 0.2259, 0.2975, 0.4724, 0.8615, 1.509", \
+            "0.3102, 0.3378, 0.4115, 0.5863, 0.9756, 1.623", \
+            "0.5473, 0.5884, 0.6795, 0.8595, 1.249, 1.896", \
+            "0.7717, 0.8262, 0.9434, 1.139, 1.53, 2.177" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03959, 0.06205, 0.1491, 0.3934, 0.9489, 1.875", \
-            "0.03966, 0.06209, 0.1493, 0.3937, 0.949, 1.875", \
-            "0.04237, 0.06403, 0.15, 0.3938, 0.9491, 1.875", \
-            "0.06778, 0.08804, 0.1639, 0.3983, 0.9507, 1.876", \
-            "0.0949, 0.1175, 0.1863, 0.4066, 0.9539, 1.878" \
+            "0.03964, 0.06208, 0.1491, 0.3934, 0.9489, 1.875", \
+            "0.04084, 0.06313, 0.1498, 0.3939, 0.9491, 1.875", \
+            "0.04855, 0.06996, 0.1533, 0.3949, 0.9493, 1.875", \
+            "0.0857, 0.1081, 0.1802, 0.4046, 0.9527, 1.877", \
+            "0.1247, 0.153, 0.226, 0.4286, 0.9607, 1.881" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1729, 0.2, 0.2677, 0.4195, 0.7511, 1.302", \
-            "0.2033, 0.2294, 0.2979, 0.45, 0.782, 1.332", \
-            "0.2812, 0.3077, 0.3764, 0.529, 0.861, 1.412", \
-            "0.4651, 0.4994, 0.5787, 0.7362, 1.069, 1.62", \
-            "0.6007, 0.6434, 0.7357, 0.9001, 1.233, 1.784" \
+            "0.176, 0.2031, 0.2709, 0.4232, 0.7569, 1.307", \
+            "0.2165, 0.2428, 0.3117, 0.4646, 0.7967, 1.348", \
+            "0.314, 0.3424, 0.4143, 0.5691, 0.9024, 1.454", \
+            "0.528, 0.5678, 0.6565, 0.8197, 1.153, 1.704", \
+            "0.7118, 0.7637, 0.8764, 1.059, 1.398, 1.949" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04301, 0.06276, 0.1316, 0.322, 0.763, 1.501", \
-            "0.04309, 0.0629, 0.1318, 0.3224, 0.7631, 1.501", \
-            "0.04547, 0.06454, 0.1327, 0.3225, 0.7631, 1.501", \
-            "0.07005, 0.08904, 0.1512, 0.3313, 0.7665, 1.503", \
-            "0.09638, 0.1173, 0.1759, 0.3446, 0.7717, 1.506" \
+            "0.04305, 0.06276, 0.1316, 0.322, 0.763, 1.501", \
+            "0.04376, 0.06352, 0.1321, 0.3223, 0.763, 1.501", \
+            "0.05039, 0.06983, 0.1369, 0.3244, 0.7637, 1.501", \
+            "0.08567, 0.1064, 0.168, 0.3409, 0.77, 1.505", \
+            "0.1245, 0.1502, 0.2144, 0.3735, 0.784, 1.511" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1478, 0.1724, 0.2435, 0.4178, 0.8069, 1.454", \
-            "0.1795, 0.2041, 0.2753, 0.45, 0.839, 1.486", \
-            "0.2658, 0.291, 0.3623, 0.5375, 0.9267, 1.574", \
-            "0.4772, 0.5112, 0.5915, 0.7681, 1.158, 1.805", \
-            "0.6449, 0.6887, 0.7828, 0.963, 1.352, 2" \
+            "0.1524, 0.1769, 0.2481, 0.423, 0.814, 1.461", \
+            "0.1996, 0.2246, 0.296, 0.471, 0.86, 1.507", \
+            "0.3144, 0.3424, 0.4168, 0.5915, 0.9808, 1.628", \
+            "0.5676, 0.6112, 0.707, 0.8891, 1.279, 1.926", \
+            "0.8125, 0.8709, 0.9976, 1.202, 1.595, 2.242" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03895, 0.06142, 0.1488, 0.3933, 0.9489, 1.875", \
-            "0.039, 0.06156, 0.149, 0.3936, 0.9489, 1.875", \
-            "0.04199, 0.06362, 0.1496, 0.3937, 0.9491, 1.875", \
-            "0.06783, 0.08794, 0.1638, 0.3984, 0.9509, 1.876", \
-            "0.09502, 0.1176, 0.1862, 0.4066, 0.9542, 1.878" \
+            "0.03903, 0.06151, 0.1488, 0.3934, 0.9489, 1.875", \
+            "0.04056, 0.0629, 0.1496, 0.3939, 0.9491, 1.875", \
+            "0.04959, 0.07095, 0.1541, 0.3952, 0.9494, 1.876", \
+            "0.09143, 0.1151, 0.187, 0.4073, 0.9537, 1.878", \
+            "0.1348, 0.1657, 0.2424, 0.4402, 0.9644, 1.882" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1783, 0.2056, 0.2734, 0.4252, 0.7568, 1.307", \
-            "0.2075, 0.2337, 0.3023, 0.4545, 0.7862, 1.337", \
-            "0.2841, 0.3106, 0.3794, 0.5321, 0.8641, 1.415", \
-            "0.4666, 0.5009, 0.5802, 0.7381, 1.072, 1.622", \
-            "0.6019, 0.6445, 0.7368, 0.9014, 1.235, 1.786" \
+            "0.1814, 0.2087, 0.2766, 0.429, 0.7627, 1.314", \
+            "0.2206, 0.2471, 0.3162, 0.4691, 0.8012, 1.352", \
+            "0.3194, 0.3483, 0.4207, 0.5763, 0.9098, 1.461", \
+            "0.5477, 0.5895, 0.6819, 0.8477, 1.182, 1.733", \
+            "0.7507, 0.806, 0.9267, 1.118, 1.461, 2.013" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04322, 0.06295, 0.1318, 0.3221, 0.7631, 1.501", \
-            "0.04329, 0.06309, 0.1322, 0.3224, 0.7631, 1.501", \
-            "0.04566, 0.06478, 0.1329, 0.3225, 0.7631, 1.501", \
-            "0.06995, 0.08896, 0.1515, 0.3317, 0.7669, 1.503", \
-            "0.09625, 0.1171, 0.176, 0.345, 0.7722, 1.507" \
+            "0.04326, 0.06301, 0.1318, 0.3221, 0.7631, 1.501", \
+            "0.04406, 0.06386, 0.1326, 0.3224, 0.7631, 1.501", \
+            "0.05137, 0.0709, 0.1379, 0.325, 0.7639, 1.502", \
+            "0.09061, 0.1123, 0.1742, 0.3452, 0.7719, 1.506", \
+            "0.1341, 0.162, 0.2295, 0.3872, 0.7907, 1.514" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1158, 0.1406, 0.2118, 0.3859, 0.7748, 1.422", \
-            "0.145, 0.1696, 0.2407, 0.4155, 0.8044, 1.452", \
-            "0.2264, 0.2531, 0.3257, 0.5007, 0.8899, 1.537", \
-            "0.3914, 0.4316, 0.5179, 0.6945, 1.084, 1.731", \
-            "0.5149, 0.5657, 0.6727, 0.8552, 1.243, 1.891" \
+            "0.1215, 0.1463, 0.2176, 0.3921, 0.7811, 1.428", \
+            "0.1729, 0.1989, 0.271, 0.4459, 0.8348, 1.482", \
+            "0.2949, 0.3295, 0.4079, 0.5831, 0.9722, 1.619", \
+            "0.62, 0.6843, 0.8179, 1.011, 1.399, 2.046", \
+            "0.9245, 1.009, 1.201, 1.463, 1.861, 2.505" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03809, 0.0608, 0.1486, 0.3933, 0.9489, 1.875", \
-            "0.03817, 0.06107, 0.1488, 0.3934, 0.9489, 1.875", \
-            "0.04719, 0.06783, 0.1511, 0.3936, 0.949, 1.875", \
-            "0.08396, 0.1058, 0.1738, 0.4016, 0.9523, 1.876", \
-            "0.1156, 0.143, 0.2088, 0.4144, 0.9566, 1.88" \
+            "0.03832, 0.06099, 0.1487, 0.3933, 0.9489, 1.875", \
+            "0.04379, 0.06498, 0.1505, 0.3939, 0.949, 1.875", \
+            "0.06991, 0.08782, 0.1609, 0.397, 0.9497, 1.875", \
+            "0.1528, 0.1859, 0.2483, 0.4275, 0.9566, 1.879", \
+            "0.2353, 0.2809, 0.376, 0.5234, 0.9827, 1.886" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1361, 0.1623, 0.2294, 0.3798, 0.7109, 1.261", \
-            "0.1632, 0.1888, 0.2561, 0.407, 0.7378, 1.288", \
-            "0.2427, 0.27, 0.339, 0.4908, 0.8217, 1.372", \
-            "0.3965, 0.4342, 0.5162, 0.6732, 1.007, 1.557", \
-            "0.5032, 0.5499, 0.6485, 0.8132, 1.145, 1.697" \
+            "0.1404, 0.1666, 0.2339, 0.3847, 0.7162, 1.266", \
+            "0.1834, 0.2098, 0.2782, 0.4298, 0.7606, 1.311", \
+            "0.302, 0.3342, 0.4088, 0.5633, 0.8947, 1.444", \
+            "0.6206, 0.6783, 0.7968, 0.9714, 1.305, 1.855", \
+            "0.8675, 0.9449, 1.116, 1.348, 1.696, 2.245" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04117, 0.06097, 0.1303, 0.321, 0.7622, 1.5", \
-            "0.04112, 0.0611, 0.1305, 0.3212, 0.7622, 1.5", \
-            "0.0487, 0.06734, 0.1332, 0.322, 0.7623, 1.5", \
-            "0.08299, 0.102, 0.1588, 0.3349, 0.769, 1.503", \
-            "0.113, 0.1361, 0.1916, 0.3508, 0.7746, 1.509" \
+            "0.04133, 0.06114, 0.1303, 0.321, 0.762, 1.5", \
+            "0.04449, 0.06385, 0.1322, 0.3219, 0.7623, 1.5", \
+            "0.06611, 0.08284, 0.1442, 0.3276, 0.7637, 1.501", \
+            "0.1465, 0.1725, 0.2232, 0.3639, 0.7765, 1.507", \
+            "0.2294, 0.2671, 0.3394, 0.4543, 0.8089, 1.518" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1841, 0.2111, 0.282, 0.4562, 0.8467, 1.494", \
-            "0.2225, 0.2472, 0.3184, 0.4922, 0.8813, 1.529", \
-            "0.3048, 0.3297, 0.401, 0.5762, 0.9652, 1.613", \
-            "0.4616, 0.4868, 0.5584, 0.7333, 1.122, 1.769", \
-            "0.5728, 0.5993, 0.672, 0.8475, 1.236, 1.883" \
+            "0.189, 0.215, 0.286, 0.4606, 0.8518, 1.499", \
+            "0.2364, 0.2612, 0.3325, 0.508, 0.897, 1.544", \
+            "0.3414, 0.3661, 0.4375, 0.6127, 1.002, 1.649", \
+            "0.5507, 0.5758, 0.6472, 0.8221, 1.211, 1.858", \
+            "0.6895, 0.7155, 0.7875, 0.9619, 1.351, 1.998" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03964, 0.06209, 0.1492, 0.3934, 0.949, 1.875", \
-            "0.03968, 0.06225, 0.1494, 0.3938, 0.9489, 1.875", \
-            "0.03994, 0.06246, 0.1494, 0.3935, 0.949, 1.875", \
-            "0.04195, 0.06374, 0.1498, 0.3931, 0.9485, 1.876", \
-            "0.04695, 0.06766, 0.1518, 0.394, 0.9481, 1.874" \
+            "0.03964, 0.06211, 0.1492, 0.3933, 0.9489, 1.875", \
+            "0.03995, 0.06234, 0.1494, 0.3937, 0.9489, 1.875", \
+            "0.0399, 0.06247, 0.1496, 0.3937, 0.949, 1.875", \
+            "0.04224, 0.06388, 0.1498, 0.393, 0.9486, 1.875", \
+            "0.04609, 0.06668, 0.151, 0.3935, 0.9483, 1.875" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2111, 0.2371, 0.3051, 0.4564, 0.7892, 1.34", \
-            "0.2452, 0.2712, 0.3393, 0.4895, 0.8209, 1.371", \
-            "0.3225, 0.3486, 0.4169, 0.5692, 0.9005, 1.451", \
-            "0.4914, 0.5175, 0.5857, 0.7376, 1.068, 1.618", \
-            "0.6277, 0.6548, 0.7242, 0.8771, 1.208, 1.757" \
+            "0.2163, 0.2424, 0.3104, 0.4625, 0.7957, 1.346", \
+            "0.2589, 0.2851, 0.3535, 0.5065, 0.8378, 1.388", \
+            "0.3505, 0.3765, 0.4446, 0.596, 0.9274, 1.478", \
+            "0.5737, 0.5997, 0.6678, 0.8195, 1.15, 1.701", \
+            "0.7754, 0.8023, 0.8713, 1.023, 1.354, 1.904" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04321, 0.06299, 0.1318, 0.3221, 0.763, 1.501", \
-            "0.0433, 0.06305, 0.1321, 0.3222, 0.7631, 1.501", \
-            "0.04329, 0.06313, 0.1322, 0.3224, 0.7632, 1.501", \
-            "0.0442, 0.06383, 0.1321, 0.321, 0.762, 1.501", \
-            "0.04828, 0.06728, 0.1345, 0.3232, 0.762, 1.5" \
+            "0.04324, 0.063, 0.1318, 0.3221, 0.763, 1.501", \
+            "0.04349, 0.06332, 0.1321, 0.3224, 0.7631, 1.501", \
+            "0.04302, 0.06285, 0.1321, 0.3228, 0.7633, 1.501", \
+            "0.04464, 0.06409, 0.1323, 0.322, 0.7624, 1.501", \
+            "0.04849, 0.06715, 0.1339, 0.3225, 0.7621, 1.5" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1841, 0.2111, 0.282, 0.4562, 0.8467, 1.494", \
-            "0.2225, 0.2472, 0.3184, 0.4922, 0.8813, 1.529", \
-            "0.3048, 0.3297, 0.401, 0.5762, 0.9652, 1.613", \
-            "0.4616, 0.4868, 0.5584, 0.7333, 1.122, 1.769", \
-            "0.5728, 0.5993, 0.6727, 0.8552, 1.243, 1.891" \
+            "0.189, 0.215, 0.286, 0.4606, 0.8518, 1.499", \
+            "0.2364, 0.2612, 0.3325, 0.508, 0.897, 1.544", \
+            "0.3414, 0.3661, 0.4375, 0.6127, 1.002, 1.649", \
+            "0.62, 0.6843, 0.8179, 1.011, 1.399, 2.046", \
+            "0.9245, 1.009, 1.201, 1.463, 1.861, 2.505" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03964, 0.06209, 0.1492, 0.3934, 0.949, 1.875", \
-            "0.03968, 0.06225, 0.1494, 0.3938, 0.9489, 1.875", \
-            "0.04719, 0.06783, 0.1511, 0.3936, 0.949, 1.875", \
-            "0.08396, 0.1058, 0.1738, 0.4016, 0.9523, 1.876", \
-            "0.1156, 0.143, 0.2088, 0.4144, 0.9566, 1.88" \
+            "0.03964, 0.06211, 0.1492, 0.3933, 0.9489, 1.875", \
+            "0.04379, 0.06498, 0.1505, 0.3939, 0.949, 1.875", \
+            "0.06991, 0.08782, 0.1609, 0.397, 0.9497, 1.875", \
+            "0.1528, 0.1859, 0.2483, 0.4275, 0.9566, 1.879", \
+            "0.2353, 0.2809, 0.376, 0.5234, 0.9827, 1.886" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2111, 0.2371, 0.3051, 0.4564, 0.7892, 1.34", \
-            "0.2452, 0.2712, 0.3393, 0.4895, 0.8209, 1.371", \
-            "0.3225, 0.3486, 0.4169, 0.5692, 0.9005, 1.451", \
-            "0.4914, 0.5175, 0.5857, 0.7376, 1.068, 1.618", \
-            "0.6277, 0.6548, 0.7242, 0.8771, 1.208, 1.757" \
+            "0.2163, 0.2424, 0.3104, 0.4625, 0.7957, 1.346", \
+            "0.2589, 0.2851, 0.3535, 0.5065, 0.8378, 1.388", \
+            "0.3505, 0.3765, 0.4446, 0.596, 0.9274, 1.478", \
+            "0.6206, 0.6783, 0.7968, 0.9714, 1.305, 1.855", \
+            "0.8675, 0.9449, 1.116, 1.348, 1.696, 2.245" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04321, 0.06299, 0.1318, 0.3221, 0.763, 1.501", \
-            "0.0433, 0.06305, 0.1321, 0.3222, 0.7631, 1.501", \
-            "0.0487, 0.06734, 0.1332, 0.3224, 0.7632, 1.501", \
-            "0.08299, 0.102, 0.1588, 0.3349, 0.769, 1.503", \
-            "0.113, 0.1361, 0.1916, 0.3508, 0.7746, 1.509" \
+            "0.04324, 0.063, 0.1318, 0.3221, 0.763, 1.501", \
+            "0.04449, 0.06385, 0.1322, 0.3224, 0.7631, 1.501", \
+            "0.06611, 0.08284, 0.1442, 0.3276, 0.7637, 1.501", \
+            "0.1465, 0.1725, 0.2232, 0.3639, 0.7765, 1.507", \
+            "0.2294, 0.2671, 0.3394, 0.4543, 0.8089, 1.518" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005197, 0.005429, 0.005622, 0.005767, 0.005848, 0.005871", \
-            "0.005172, 0.005295, 0.005505, 0.005594, 0.005653, 0.005677", \
-            "0.005077, 0.005164, 0.005346, 0.005502, 0.005591, 0.005631", \
-            "0.005465, 0.005467, 0.005554, 0.005701, 0.005827, 0.005899", \
-            "0.006564, 0.006491, 0.006492, 0.006588, 0.006706, 0.006791" \
+            "0.005217, 0.005465, 0.0057, 0.005842, 0.005865, 0.005891", \
+            "0.005171, 0.005284, 0.005504, 0.005714, 0.005778, 0.005805", \
+            "0.005099, 0.005161, 0.005325, 0.005513, 0.005614, 0.005658", \
+            "0.006005, 0.005929, 0.005886, 0.005955, 0.006082, 0.006161", \
+            "0.00788, 0.007694, 0.007552, 0.007516, 0.007585, 0.007673" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00843, 0.009253, 0.00943, 0.009584, 0.009578, 0.009627", \
-            "0.008938, 0.009093, 0.009367, 0.009497, 0.009539, 0.009558", \
-            "0.008891, 0.008995, 0.009231, 0.009415, 0.009512, 0.00953", \
-            "0.009316, 0.009317, 0.009436, 0.00963, 0.009774, 0.009825", \
-            "0.01045, 0.01036, 0.01037, 0.0105, 0.01065, 0.01073" \
+            "0.0084, 0.009294, 0.009473, 0.009682, 0.009524, 0.009581", \
+            "0.008941, 0.009086, 0.009358, 0.009558, 0.009615, 0.009629", \
+            "0.008863, 0.008969, 0.00921, 0.009427, 0.009532, 0.009548", \
+            "0.009198, 0.009247, 0.009523, 0.009821, 0.009993, 0.01005", \
+            "0.01095, 0.01085, 0.01094, 0.01126, 0.01149, 0.0116" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003849, 0.004046, 0.00425, 0.004381, 0.004461, 0.00448", \
-            "0.003761, 0.003888, 0.004095, 0.004182, 0.004235, 0.004255", \
-            "0.003639, 0.003726, 0.00391, 0.004077, 0.004166, 0.004204", \
-            "0.004019, 0.004022, 0.004108, 0.004255, 0.004381, 0.004453", \
-            "0.005119, 0.005046, 0.005047, 0.005142, 0.005261, 0.005345" \
+            "0.003875, 0.004084, 0.004328, 0.004442, 0.004505, 0.004527", \
+            "0.003762, 0.003876, 0.0041, 0.004305, 0.004367, 0.004391", \
+            "0.003663, 0.003723, 0.003887, 0.004076, 0.004177, 0.004221", \
+            "0.00465, 0.004563, 0.004517, 0.00459, 0.004718, 0.004799", \
+            "0.006793, 0.00658, 0.006421, 0.00639, 0.006468, 0.00656" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009606, 0.01069, 0.01084, 0.01105, 0.01107, 0.01103", \
-            "0.0103, 0.01047, 0.01074, 0.01087, 0.01096, 0.01097", \
-            "0.01024, 0.01035, 0.0106, 0.0108, 0.0109, 0.01093", \
-            "0.01065, 0.01066, 0.01079, 0.011, 0.01115, 0.01121", \
-            "0.01178, 0.0117, 0.01172, 0.01187, 0.01202, 0.01212" \
+            "0.009559, 0.01073, 0.0109, 0.01109, 0.01105, 0.01115", \
+            "0.0103, 0.01046, 0.01075, 0.01096, 0.01104, 0.01105", \
+            "0.01019, 0.01031, 0.01057, 0.0108, 0.01092, 0.01095", \
+            "0.01053, 0.01058, 0.0109, 0.01123, 0.01143, 0.01151", \
+            "0.01257, 0.01247, 0.01256, 0.0129, 0.01318, 0.0133" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00358, 0.0038, 0.00399, 0.004134, 0.004127, 0.00414", \
-            "0.003077, 0.003218, 0.003442, 0.003504, 0.003541, 0.003556", \
-            "0.003042, 0.003129, 0.003317, 0.003512, 0.003607, 0.003647", \
-            "0.004861, 0.004845, 0.004924, 0.005071, 0.005198, 0.00527", \
-            "0.007954, 0.007837, 0.007821, 0.007916, 0.008034, 0.008118" \
+            "0.003725, 0.003959, 0.004235, 0.004346, 0.004273, 0.004285", \
+            "0.003102, 0.003227, 0.003471, 0.003716, 0.003779, 0.003804", \
+            "0.003278, 0.003284, 0.003416, 0.003606, 0.003719, 0.003769", \
+            "0.008452, 0.008172, 0.007917, 0.007859, 0.00798, 0.008071", \
+            "0.0169, 0.01632, 0.0158, 0.0156, 0.0156, 0.01569" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01245, 0.01284, 0.01307, 0.01316, 0.01282, 0.01277", \
-            "0.01219, 0.01236, 0.01255, 0.01256, 0.01257, 0.01256", \
-            "0.01223, 0.01232, 0.01252, 0.01271, 0.01277, 0.01275", \
-            "0.01399, 0.01396, 0.01405, 0.01421, 0.01432, 0.01435", \
-            "0.01698, 0.01685, 0.01683, 0.01695, 0.01707, 0.01713" \
+            "0.01256, 0.01297, 0.01323, 0.01326, 0.01322, 0.01314", \
+            "0.01221, 0.01236, 0.01261, 0.01277, 0.01278, 0.01275", \
+            "0.01223, 0.01234, 0.01254, 0.01272, 0.01279, 0.01278", \
+            "0.01563, 0.01573, 0.01627, 0.0167, 0.01684, 0.01688", \
+            "0.02412, 0.02392, 0.02393, 0.02427, 0.02451, 0.02459" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01184, 0.01339, 0.01352, 0.01366, 0.01347, 0.01353", \
-            "0.01312, 0.01324, 0.01339, 0.01339, 0.0135, 0.01353", \
-            "0.01317, 0.01328, 0.01348, 0.01364, 0.01371, 0.01373", \
-            "0.0139, 0.014, 0.01419, 0.01436, 0.01445, 0.01446", \
-            "0.01526, 0.01534, 0.01552, 0.0157, 0.01578, 0.01583" \
+            "0.01189, 0.0135, 0.01362, 0.0137, 0.0139, 0.01389", \
+            "0.01314, 0.01326, 0.01345, 0.01352, 0.01358, 0.01362", \
+            "0.01314, 0.01325, 0.01345, 0.01358, 0.01364, 0.0137", \
+            "0.01424, 0.01434, 0.01453, 0.0147, 0.01477, 0.01482", \
+            "0.01607, 0.01615, 0.01634, 0.01654, 0.01664, 0.01668" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006629, 0.008372, 0.008537, 0.008709, 0.00885, 0.008895", \
-            "0.00782, 0.007968, 0.008205, 0.008304, 0.008386, 0.008431", \
-            "0.007615, 0.007756, 0.007998, 0.008171, 0.008245, 0.008284", \
-            "0.008273, 0.008386, 0.008616, 0.008808, 0.008901, 0.008947", \
-            "0.009761, 0.009843, 0.01005, 0.01025, 0.01037, 0.01043" \
+            "0.006592, 0.008489, 0.008703, 0.008859, 0.008987, 0.009033", \
+            "0.007803, 0.007956, 0.008217, 0.008391, 0.00847, 0.008513", \
+            "0.007557, 0.007698, 0.007945, 0.00814, 0.00822, 0.008262", \
+            "0.008493, 0.008575, 0.008759, 0.008943, 0.009052, 0.009105", \
+            "0.01033, 0.01038, 0.01052, 0.01067, 0.01079, 0.01086" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007711, 0.008595, 0.008754, 0.008894, 0.008799, 0.008833", \
-            "0.008097, 0.008228, 0.008418, 0.008445, 0.00852, 0.008541", \
-            "0.008105, 0.008207, 0.008399, 0.008574, 0.008658, 0.008691", \
-            "0.009382, 0.009423, 0.009559, 0.009714, 0.009822, 0.009867", \
-            "0.01161, 0.01159, 0.01167, 0.01181, 0.01191, 0.01197" \
+            "0.007808, 0.008731, 0.00893, 0.009024, 0.009084, 0.00909", \
+            "0.008121, 0.008245, 0.008463, 0.008618, 0.008682, 0.008714", \
+            "0.008208, 0.008268, 0.008433, 0.008593, 0.008679, 0.008737", \
+            "0.01135, 0.01125, 0.01122, 0.01128, 0.01137, 0.01145", \
+            "0.01648, 0.01623, 0.01607, 0.01607, 0.01612, 0.01618" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00954, 0.0106, 0.0108, 0.01094, 0.01083, 0.01083", \
-            "0.01001, 0.01016, 0.01038, 0.01043, 0.01048, 0.01049", \
-            "0.009921, 0.01004, 0.01026, 0.01044, 0.01051, 0.01052", \
-            "0.01113, 0.01117, 0.01133, 0.01151, 0.01161, 0.01165", \
-            "0.01337, 0.01335, 0.01344, 0.0136, 0.01372, 0.01378" \
+            "0.009576, 0.01073, 0.01097, 0.01106, 0.0111, 0.01109", \
+            "0.01001, 0.01016, 0.01041, 0.01058, 0.01063, 0.01063", \
+            "0.009893, 0.01002, 0.01024, 0.01043, 0.0105, 0.01052", \
+            "0.01206, 0.01215, 0.01251, 0.01282, 0.01295, 0.01299", \
+            "0.01723, 0.01715, 0.01722, 0.01747, 0.01765, 0.01772" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002898;
-      rise_capacitance : 0.002931;
-      rise_capacitance_range (0.002621, 0.003235);
-      fall_capacitance : 0.002865;
-      fall_capacitance_range (0.002557, 0.003171);
+      capacitance : 0.002896;
+      rise_capacitance : 0.002928;
+      rise_capacitance_range (0.002617, 0.003233);
+      fall_capacitance : 0.002863;
+      fall_capacitance_range (0.002555, 0.00317);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001307");
+          values ("-0.001306");
         }
         fall_power (scalar) {
-          values ("0.00134");
+          values ("0.001341");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00287;
-      rise_capacitance : 0.002903;
-      rise_capacitance_range (0.002538, 0.003263);
-      fall_capacitance : 0.002837;
-      fall_capacitance_range (0.002474, 0.003199);
+      capacitance : 0.002868;
+      rise_capacitance : 0.0029;
+      rise_capacitance_range (0.002534, 0.003259);
+      fall_capacitance : 0.002835;
+      fall_capacitance_range (0.002472, 0.003198);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001608");
+          values ("-0.001606");
         }
         fall_power (scalar) {
-          values ("0.001629");
+          values ("0.00163");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006139;
-      rise_capacitance : 0.006109;
-      rise_capacitance_range (0.004896, 0.007313);
-      fall_capacitance : 0.006169;
-      fall_capacitance_range (0.005059, 0.007314);
+      capacitance : 0.006126;
+      rise_capacitance : 0.006094;
+      rise_capacitance_range (0.004879, 0.0073);
+      fall_capacitance : 0.006158;
+      fall_capacitance_range (0.005045, 0.007302);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006739");
+          values ("-0.0006842");
         }
         fall_power (scalar) {
-          values ("0.00649");
+          values ("0.006473");
         }
       }
     }

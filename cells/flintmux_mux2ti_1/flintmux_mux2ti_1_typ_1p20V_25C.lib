@@ -98,44 +98,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09559, 0.1115, 0.1572, 0.2685, 0.5155, 0.9296", \
-            "0.1232, 0.1391, 0.1848, 0.2968, 0.5452, 0.9582", \
-            "0.1906, 0.208, 0.255, 0.3671, 0.6157, 1.029", \
-            "0.3314, 0.3564, 0.4123, 0.5261, 0.7747, 1.188", \
-            "0.4425, 0.4736, 0.5415, 0.6605, 0.9094, 1.322" \
+            "0.09919, 0.1151, 0.1608, 0.2725, 0.5216, 0.9356", \
+            "0.1394, 0.1557, 0.2018, 0.3135, 0.5624, 0.9754", \
+            "0.217, 0.2363, 0.2854, 0.3984, 0.6479, 1.061", \
+            "0.3946, 0.4249, 0.4922, 0.612, 0.8611, 1.274", \
+            "0.5602, 0.599, 0.6874, 0.8277, 1.084, 1.498" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02504, 0.03958, 0.0959, 0.2539, 0.6132, 1.213", \
-            "0.02513, 0.03973, 0.09594, 0.2539, 0.6134, 1.213", \
-            "0.03038, 0.04414, 0.09822, 0.2546, 0.6134, 1.213", \
-            "0.05187, 0.06623, 0.1127, 0.2596, 0.6155, 1.214", \
-            "0.07111, 0.08841, 0.1335, 0.2692, 0.6191, 1.216" \
+            "0.02512, 0.03965, 0.09594, 0.2539, 0.6133, 1.213", \
+            "0.02677, 0.04114, 0.09668, 0.2543, 0.6134, 1.213", \
+            "0.03544, 0.0492, 0.1013, 0.2558, 0.614, 1.213", \
+            "0.06666, 0.08405, 0.1314, 0.2687, 0.6182, 1.215", \
+            "0.09685, 0.1188, 0.1739, 0.3003, 0.6325, 1.221" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1129, 0.1298, 0.1718, 0.2634, 0.4608, 0.7906", \
-            "0.139, 0.1554, 0.1978, 0.2898, 0.4885, 0.8177", \
-            "0.2002, 0.2181, 0.2623, 0.3554, 0.5542, 0.8834", \
-            "0.3228, 0.347, 0.4007, 0.4989, 0.6986, 1.028", \
-            "0.412, 0.4416, 0.506, 0.6119, 0.8138, 1.144" \
+            "0.1154, 0.1324, 0.1744, 0.2663, 0.4657, 0.795", \
+            "0.1509, 0.1677, 0.2105, 0.303, 0.5015, 0.8309", \
+            "0.2203, 0.2395, 0.2858, 0.3807, 0.5807, 0.9102", \
+            "0.3806, 0.4095, 0.4729, 0.5795, 0.7817, 1.111", \
+            "0.5152, 0.5519, 0.6348, 0.7639, 0.9801, 1.314" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02714, 0.03932, 0.08101, 0.1951, 0.4604, 0.9054", \
-            "0.02715, 0.03948, 0.08125, 0.1952, 0.4607, 0.9055", \
-            "0.03206, 0.04404, 0.08446, 0.1965, 0.4608, 0.9055", \
-            "0.05217, 0.06495, 0.102, 0.2063, 0.4652, 0.908", \
-            "0.07081, 0.08574, 0.1232, 0.2202, 0.4712, 0.9112" \
+            "0.02719, 0.03938, 0.08105, 0.1951, 0.4604, 0.9052", \
+            "0.0283, 0.04051, 0.08203, 0.1958, 0.4607, 0.9054", \
+            "0.03602, 0.04815, 0.08803, 0.1988, 0.4618, 0.9058", \
+            "0.06613, 0.08122, 0.1202, 0.2198, 0.4704, 0.9102", \
+            "0.09655, 0.1156, 0.1619, 0.2586, 0.4959, 0.9232" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09314, 0.1089, 0.1544, 0.2658, 0.5128, 0.9269", \
-            "0.1219, 0.1376, 0.1832, 0.2951, 0.5434, 0.9564", \
-            "0.1903, 0.2077, 0.2546, 0.3667, 0.6153, 1.028", \
-            "0.3316, 0.3566, 0.4125, 0.5263, 0.7749, 1.188", \
-            "0.4426, 0.4738, 0.5418, 0.6607, 0.9096, 1.323" \
+            "0.0971, 0.1129, 0.1585, 0.2701, 0.519, 0.933", \
+            "0.1392, 0.1556, 0.2017, 0.3133, 0.5626, 0.9756", \
+            "0.2219, 0.2418, 0.2915, 0.4044, 0.6543, 1.067", \
+            "0.413, 0.4452, 0.5168, 0.6401, 0.8897, 1.303", \
+            "0.5981, 0.6394, 0.7355, 0.8863, 1.147, 1.562" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02465, 0.0392, 0.09569, 0.2538, 0.6132, 1.213", \
-            "0.02472, 0.03935, 0.09578, 0.2539, 0.6133, 1.213", \
-            "0.03024, 0.044, 0.09812, 0.2546, 0.6135, 1.213", \
-            "0.05196, 0.06631, 0.1126, 0.2596, 0.6157, 1.214", \
-            "0.07123, 0.08854, 0.1335, 0.2692, 0.6192, 1.216" \
+            "0.02475, 0.03932, 0.09574, 0.2538, 0.6133, 1.213", \
+            "0.02678, 0.04112, 0.09678, 0.2542, 0.6134, 1.213", \
+            "0.0367, 0.0505, 0.1022, 0.2561, 0.6142, 1.213", \
+            "0.07131, 0.08993, 0.1386, 0.2731, 0.6194, 1.215", \
+            "0.1054, 0.129, 0.1888, 0.3151, 0.6397, 1.224" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1162, 0.1331, 0.1752, 0.2668, 0.4642, 0.7941", \
-            "0.1412, 0.1577, 0.2002, 0.2923, 0.491, 0.8202", \
-            "0.2016, 0.2195, 0.2638, 0.357, 0.5558, 0.8851", \
-            "0.3236, 0.3478, 0.4014, 0.4996, 0.6995, 1.029", \
-            "0.4126, 0.4421, 0.5064, 0.6125, 0.8145, 1.144" \
+            "0.1187, 0.1356, 0.1778, 0.2698, 0.4691, 0.7985", \
+            "0.1533, 0.1702, 0.2133, 0.306, 0.5044, 0.8337", \
+            "0.2249, 0.2445, 0.2915, 0.3866, 0.5868, 0.9163", \
+            "0.3988, 0.4291, 0.4961, 0.6065, 0.8105, 1.141", \
+            "0.5511, 0.5902, 0.6799, 0.8189, 1.043, 1.379" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02722, 0.03941, 0.0811, 0.1952, 0.4605, 0.9054", \
-            "0.02726, 0.03951, 0.08125, 0.1953, 0.4607, 0.9054", \
-            "0.03212, 0.0441, 0.08471, 0.1967, 0.4608, 0.9055", \
-            "0.05203, 0.06489, 0.102, 0.2066, 0.4655, 0.9083", \
-            "0.07072, 0.0857, 0.1232, 0.2203, 0.4714, 0.9115" \
+            "0.02728, 0.03948, 0.08118, 0.1952, 0.4604, 0.9053", \
+            "0.02851, 0.04075, 0.08229, 0.196, 0.4608, 0.9053", \
+            "0.03689, 0.04917, 0.08906, 0.1996, 0.4621, 0.906", \
+            "0.07044, 0.08638, 0.1268, 0.2253, 0.4736, 0.9114", \
+            "0.1051, 0.1256, 0.176, 0.2748, 0.5075, 0.9287" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07269, 0.0886, 0.1342, 0.2454, 0.4929, 0.9069", \
-            "0.1019, 0.1176, 0.1631, 0.2745, 0.5222, 0.9352", \
-            "0.1617, 0.1808, 0.2287, 0.3411, 0.5895, 1.003", \
-            "0.2713, 0.3, 0.3617, 0.4758, 0.724, 1.138", \
-            "0.353, 0.3878, 0.4655, 0.589, 0.8377, 1.251" \
+            "0.07858, 0.09453, 0.1402, 0.2516, 0.5, 0.9128", \
+            "0.1251, 0.1427, 0.1895, 0.3013, 0.5501, 0.963", \
+            "0.2238, 0.2503, 0.3057, 0.4181, 0.6667, 1.08", \
+            "0.4754, 0.5203, 0.6242, 0.7698, 1.019, 1.431", \
+            "0.6672, 0.7237, 0.8648, 1.078, 1.362, 1.778" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02398, 0.03871, 0.09553, 0.2538, 0.6132, 1.213", \
-            "0.02438, 0.03911, 0.09578, 0.2539, 0.6132, 1.213", \
-            "0.03565, 0.04847, 0.1003, 0.2552, 0.6133, 1.213", \
-            "0.06209, 0.079, 0.1223, 0.2623, 0.6169, 1.215", \
-            "0.0855, 0.1059, 0.1534, 0.2784, 0.6219, 1.218" \
+            "0.02445, 0.03905, 0.09563, 0.2538, 0.6133, 1.213", \
+            "0.03119, 0.04421, 0.098, 0.2546, 0.6134, 1.213", \
+            "0.05518, 0.06887, 0.1109, 0.2581, 0.6147, 1.213", \
+            "0.1213, 0.1471, 0.2022, 0.3057, 0.6253, 1.217", \
+            "0.1887, 0.2209, 0.3038, 0.421, 0.6837, 1.234" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08756, 0.1039, 0.1455, 0.2365, 0.4334, 0.7623", \
-            "0.1147, 0.1307, 0.1724, 0.2637, 0.4614, 0.7902", \
-            "0.1739, 0.1926, 0.2374, 0.331, 0.5291, 0.8579", \
-            "0.2768, 0.3034, 0.3602, 0.4582, 0.6576, 0.988", \
-            "0.35, 0.3822, 0.4527, 0.5613, 0.7627, 1.092" \
+            "0.09165, 0.1081, 0.1498, 0.241, 0.4393, 0.7682", \
+            "0.1332, 0.1504, 0.1936, 0.2858, 0.4836, 0.8124", \
+            "0.2314, 0.2551, 0.3057, 0.4009, 0.5997, 0.9284", \
+            "0.4823, 0.5233, 0.6139, 0.7395, 0.9439, 1.274", \
+            "0.6008, 0.6536, 0.7804, 0.9625, 1.201, 1.538" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02582, 0.03809, 0.08012, 0.1945, 0.4599, 0.9049", \
-            "0.02583, 0.03833, 0.08025, 0.1948, 0.4602, 0.905", \
-            "0.03599, 0.04731, 0.08674, 0.1975, 0.4604, 0.9051", \
-            "0.06161, 0.07543, 0.1098, 0.2092, 0.4669, 0.9097", \
-            "0.08444, 0.1013, 0.139, 0.2287, 0.4742, 0.9133" \
+            "0.02608, 0.03833, 0.08022, 0.1945, 0.46, 0.9048", \
+            "0.03061, 0.04229, 0.08293, 0.1958, 0.4601, 0.9049", \
+            "0.05201, 0.0632, 0.09696, 0.203, 0.463, 0.9058", \
+            "0.118, 0.1377, 0.1768, 0.2517, 0.4801, 0.9133", \
+            "0.1864, 0.2127, 0.2733, 0.3532, 0.5401, 0.9374" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1182, 0.1341, 0.1796, 0.2909, 0.5383, 0.9532", \
-            "0.1514, 0.1673, 0.2128, 0.3242, 0.573, 0.9861", \
-            "0.2097, 0.2255, 0.271, 0.383, 0.632, 1.045", \
-            "0.3117, 0.3282, 0.3743, 0.4863, 0.7347, 1.147", \
-            "0.3813, 0.3993, 0.4466, 0.5592, 0.8081, 1.221" \
+            "0.1216, 0.1376, 0.183, 0.2946, 0.5438, 0.9584", \
+            "0.1625, 0.1785, 0.2242, 0.3359, 0.585, 0.9979", \
+            "0.2428, 0.2587, 0.3042, 0.4158, 0.664, 1.077", \
+            "0.3712, 0.3875, 0.4334, 0.5447, 0.7923, 1.205", \
+            "0.4475, 0.4646, 0.5109, 0.6225, 0.8703, 1.283" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02508, 0.03962, 0.09596, 0.2539, 0.6132, 1.213", \
-            "0.02512, 0.03972, 0.09609, 0.2538, 0.6135, 1.213", \
-            "0.02513, 0.0396, 0.09588, 0.2542, 0.6134, 1.213", \
-            "0.02814, 0.04193, 0.09703, 0.254, 0.6127, 1.212", \
-            "0.03288, 0.04598, 0.09922, 0.2553, 0.6136, 1.212" \
+            "0.02512, 0.03965, 0.09596, 0.2539, 0.6132, 1.213", \
+            "0.0253, 0.03991, 0.09622, 0.2541, 0.6135, 1.213", \
+            "0.02541, 0.03989, 0.09607, 0.254, 0.6135, 1.213", \
+            "0.0279, 0.04164, 0.0967, 0.2539, 0.613, 1.212", \
+            "0.03069, 0.04382, 0.09776, 0.2542, 0.613, 1.212" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1354, 0.1519, 0.194, 0.2854, 0.4824, 0.8134", \
-            "0.166, 0.1824, 0.2247, 0.3161, 0.5149, 0.844", \
-            "0.2222, 0.2385, 0.2803, 0.3724, 0.5712, 0.9002", \
-            "0.3382, 0.3549, 0.3974, 0.4895, 0.6878, 1.016", \
-            "0.43, 0.4477, 0.4917, 0.585, 0.7845, 1.114" \
+            "0.1396, 0.1561, 0.1983, 0.2901, 0.4894, 0.8215", \
+            "0.1754, 0.1919, 0.2342, 0.3265, 0.5256, 0.8545", \
+            "0.2462, 0.2625, 0.3044, 0.3963, 0.5946, 0.9236", \
+            "0.4107, 0.4273, 0.4696, 0.5614, 0.7588, 1.087", \
+            "0.5517, 0.569, 0.6122, 0.7042, 0.902, 1.231" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02721, 0.03946, 0.08117, 0.1952, 0.4605, 0.9054", \
-            "0.02723, 0.03952, 0.08138, 0.1952, 0.4607, 0.9054", \
-            "0.02683, 0.03902, 0.08084, 0.1953, 0.4605, 0.9054", \
-            "0.02871, 0.04077, 0.08195, 0.1951, 0.4594, 0.9045", \
-            "0.03278, 0.04445, 0.08474, 0.1976, 0.4613, 0.9048" \
+            "0.02725, 0.03948, 0.08118, 0.1951, 0.4604, 0.9054", \
+            "0.0273, 0.0396, 0.08154, 0.1956, 0.4604, 0.9054", \
+            "0.02693, 0.03923, 0.081, 0.1951, 0.4607, 0.9055", \
+            "0.02896, 0.04086, 0.0819, 0.1951, 0.4597, 0.9047", \
+            "0.0319, 0.04338, 0.08337, 0.1957, 0.4601, 0.9045" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1182, 0.1341, 0.1796, 0.2909, 0.5383, 0.9532", \
-            "0.1514, 0.1673, 0.2128, 0.3242, 0.573, 0.9861", \
-            "0.2097, 0.2255, 0.271, 0.383, 0.632, 1.045", \
-            "0.3117, 0.3282, 0.3743, 0.4863, 0.7347, 1.147", \
-            "0.3813, 0.3993, 0.4655, 0.589, 0.8377, 1.251" \
+            "0.1216, 0.1376, 0.183, 0.2946, 0.5438, 0.9584", \
+            "0.1625, 0.1785, 0.2242, 0.3359, 0.585, 0.9979", \
+            "0.2428, 0.2587, 0.3057, 0.4181, 0.6667, 1.08", \
+            "0.4754, 0.5203, 0.6242, 0.7698, 1.019, 1.431", \
+            "0.6672, 0.7237, 0.8648, 1.078, 1.362, 1.778" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02508, 0.03962, 0.09596, 0.2539, 0.6132, 1.213", \
-            "0.02512, 0.03972, 0.09609, 0.2539, 0.6135, 1.213", \
-            "0.03565, 0.04847, 0.1003, 0.2552, 0.6134, 1.213", \
-            "0.06209, 0.079, 0.1223, 0.2623, 0.6169, 1.215", \
-            "0.0855, 0.1059, 0.1534, 0.2784, 0.6219, 1.218" \
+            "0.02512, 0.03965, 0.09596, 0.2539, 0.6133, 1.213", \
+            "0.03119, 0.04421, 0.098, 0.2546, 0.6135, 1.213", \
+            "0.05518, 0.06887, 0.1109, 0.2581, 0.6147, 1.213", \
+            "0.1213, 0.1471, 0.2022, 0.3057, 0.6253, 1.217", \
+            "0.1887, 0.2209, 0.3038, 0.421, 0.6837, 1.234" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1354, 0.1519, 0.194, 0.2854, 0.4824, 0.8134", \
-            "0.166, 0.1824, 0.2247, 0.3161, 0.5149, 0.844", \
-            "0.2222, 0.2385, 0.2803, 0.3724, 0.5712, 0.9002", \
-            "0.3382, 0.3549, 0.3974, 0.4895, 0.6878, 1.016", \
-            "0.43, 0.4477, 0.4917, 0.585, 0.7845, 1.114" \
+            "0.1396, 0.1561, 0.1983, 0.2901, 0.4894, 0.8215", \
+            "0.1754, 0.1919, 0.2342, 0.3265, 0.5256, 0.8545", \
+            "0.2462, 0.2625, 0.3057, 0.4009, 0.5997, 0.9284", \
+            "0.4823, 0.5233, 0.6139, 0.7395, 0.9439, 1.274", \
+            "0.6008, 0.6536, 0.7804, 0.9625, 1.201, 1.538" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02721, 0.03946, 0.08117, 0.1952, 0.4605, 0.9054", \
-            "0.02723, 0.03952, 0.08138, 0.1952, 0.4607, 0.9054", \
-            "0.03599, 0.04731, 0.08674, 0.1975, 0.4605, 0.9054", \
-            "0.06161, 0.07543, 0.1098, 0.2092, 0.4669, 0.9097", \
-            "0.08444, 0.1013, 0.139, 0.2287, 0.4742, 0.9133" \
+            "0.02725, 0.03948, 0.08118, 0.1951, 0.4604, 0.9054", \
+            "0.03061, 0.04229, 0.08293, 0.1958, 0.4604, 0.9054", \
+            "0.05201, 0.0632, 0.09696, 0.203, 0.463, 0.9058", \
+            "0.118, 0.1377, 0.1768, 0.2517, 0.4801, 0.9133", \
+            "0.1864, 0.2127, 0.2733, 0.3532, 0.5401, 0.9374" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006533, 0.006704, 0.00697, 0.00712, 0.00723, 0.007272", \
-            "0.006375, 0.006509, 0.006769, 0.006931, 0.00682, 0.006847", \
-            "0.006377, 0.006438, 0.006628, 0.006846, 0.007078, 0.007138", \
-            "0.008077, 0.007975, 0.007974, 0.008106, 0.008265, 0.008366", \
-            "0.01132, 0.01106, 0.01089, 0.01091, 0.01102, 0.01112" \
+            "0.006561, 0.006733, 0.007011, 0.007268, 0.007222, 0.007286", \
+            "0.006375, 0.006489, 0.006743, 0.006976, 0.007079, 0.007119", \
+            "0.006534, 0.00654, 0.006671, 0.006894, 0.007047, 0.007115", \
+            "0.009763, 0.009513, 0.00931, 0.009261, 0.009373, 0.009481", \
+            "0.01538, 0.01487, 0.01442, 0.01421, 0.01417, 0.01424" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01137, 0.01166, 0.01193, 0.01211, 0.01219, 0.01212", \
-            "0.01129, 0.01146, 0.01178, 0.01199, 0.01196, 0.01193", \
-            "0.01136, 0.01144, 0.01168, 0.01195, 0.01214, 0.01213", \
-            "0.0132, 0.01309, 0.01312, 0.01331, 0.01349, 0.01356", \
-            "0.01651, 0.01621, 0.01606, 0.01615, 0.0163, 0.01641" \
+            "0.0114, 0.0117, 0.01195, 0.01221, 0.01207, 0.01206", \
+            "0.01129, 0.01144, 0.01176, 0.01199, 0.01215, 0.01209", \
+            "0.01134, 0.01143, 0.0117, 0.01198, 0.01211, 0.01211", \
+            "0.01373, 0.0136, 0.01382, 0.01429, 0.01456, 0.01465", \
+            "0.0194, 0.01897, 0.01877, 0.01907, 0.01948, 0.01965" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004704, 0.004873, 0.005159, 0.005317, 0.005385, 0.005379", \
-            "0.004508, 0.004645, 0.004911, 0.005072, 0.004985, 0.005008", \
-            "0.004486, 0.004547, 0.004737, 0.004949, 0.005152, 0.005211", \
-            "0.006187, 0.006085, 0.006084, 0.006216, 0.006372, 0.006473", \
-            "0.009433, 0.009168, 0.009, 0.00902, 0.009132, 0.009232" \
+            "0.004736, 0.004908, 0.005193, 0.005412, 0.005409, 0.005399", \
+            "0.004511, 0.004624, 0.004876, 0.005111, 0.005211, 0.00525", \
+            "0.004661, 0.004661, 0.004789, 0.005008, 0.005161, 0.005229", \
+            "0.008295, 0.008015, 0.007794, 0.007752, 0.00787, 0.00798", \
+            "0.01472, 0.01415, 0.01363, 0.0134, 0.01337, 0.01346" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01317, 0.01352, 0.01377, 0.01395, 0.01403, 0.01397", \
-            "0.01308, 0.01324, 0.01358, 0.01378, 0.01372, 0.0137", \
-            "0.01313, 0.0132, 0.01346, 0.01374, 0.01394, 0.01394", \
-            "0.01495, 0.01484, 0.01489, 0.01509, 0.01528, 0.01536", \
-            "0.01825, 0.01796, 0.01782, 0.01792, 0.01809, 0.01821" \
+            "0.0132, 0.01356, 0.0138, 0.01405, 0.01402, 0.01402", \
+            "0.01306, 0.01322, 0.01356, 0.0138, 0.01399, 0.01397", \
+            "0.01307, 0.01317, 0.01346, 0.01377, 0.01392, 0.01393", \
+            "0.01576, 0.01562, 0.01586, 0.0164, 0.0167, 0.01682", \
+            "0.02232, 0.02185, 0.02159, 0.0219, 0.02235, 0.02256" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004052, 0.004298, 0.0046, 0.004613, 0.004682, 0.004874", \
-            "0.003472, 0.003629, 0.003915, 0.004102, 0.004085, 0.004111", \
-            "0.004089, 0.004144, 0.004333, 0.004552, 0.004706, 0.004769", \
-            "0.009275, 0.009118, 0.009103, 0.009237, 0.009382, 0.009481", \
-            "0.01729, 0.0169, 0.01668, 0.0167, 0.01681, 0.01691" \
+            "0.004179, 0.00441, 0.004745, 0.005062, 0.004723, 0.004621", \
+            "0.00353, 0.003634, 0.003905, 0.004171, 0.004446, 0.004482", \
+            "0.005335, 0.005211, 0.005225, 0.005424, 0.005645, 0.005725", \
+            "0.02022, 0.01949, 0.01882, 0.01848, 0.0185, 0.0186", \
+            "0.04184, 0.04063, 0.03904, 0.03825, 0.03792, 0.03789" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01569, 0.01594, 0.01625, 0.01632, 0.01614, 0.01599", \
-            "0.01528, 0.01546, 0.01577, 0.0159, 0.0158, 0.01573", \
-            "0.01603, 0.01608, 0.01631, 0.01656, 0.01663, 0.01659", \
-            "0.0213, 0.02111, 0.0211, 0.02127, 0.02143, 0.02149", \
-            "0.02931, 0.02888, 0.02865, 0.02871, 0.02884, 0.02894" \
+            "0.01581, 0.01605, 0.01638, 0.01649, 0.01637, 0.01597", \
+            "0.0153, 0.01543, 0.01573, 0.01598, 0.01615, 0.01607", \
+            "0.01653, 0.01663, 0.0169, 0.01713, 0.01728, 0.01726", \
+            "0.02896, 0.02869, 0.02896, 0.02986, 0.03018, 0.03025", \
+            "0.05087, 0.05014, 0.04934, 0.04938, 0.04981, 0.04994" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01651, 0.01676, 0.01695, 0.01702, 0.01689, 0.01714", \
-            "0.0165, 0.01665, 0.01687, 0.01702, 0.01691, 0.01699", \
-            "0.01688, 0.01701, 0.01727, 0.01743, 0.01763, 0.01766", \
-            "0.01931, 0.01941, 0.01964, 0.01989, 0.02006, 0.02014", \
-            "0.02312, 0.02318, 0.0234, 0.02364, 0.02374, 0.02386" \
+            "0.01661, 0.01686, 0.01705, 0.01719, 0.01729, 0.0173", \
+            "0.01649, 0.01664, 0.01688, 0.01709, 0.01711, 0.01715", \
+            "0.01695, 0.01707, 0.01732, 0.01755, 0.01762, 0.01767", \
+            "0.02041, 0.02051, 0.02077, 0.02104, 0.02126, 0.02118", \
+            "0.02484, 0.02491, 0.02514, 0.02542, 0.02549, 0.02555" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01001, 0.01034, 0.01057, 0.01076, 0.01072, 0.01098", \
-            "0.009616, 0.009785, 0.0101, 0.01023, 0.01029, 0.01034", \
-            "0.009654, 0.009815, 0.01012, 0.01037, 0.01045, 0.0105", \
-            "0.01198, 0.0121, 0.01237, 0.01262, 0.01273, 0.01279", \
-            "0.01617, 0.01623, 0.01644, 0.0167, 0.01691, 0.017" \
+            "0.01006, 0.01041, 0.01066, 0.01099, 0.01102, 0.01106", \
+            "0.009575, 0.009748, 0.01007, 0.01031, 0.01056, 0.0106", \
+            "0.009635, 0.009788, 0.01009, 0.01031, 0.01044, 0.01049", \
+            "0.01274, 0.0128, 0.01299, 0.01319, 0.01333, 0.0134", \
+            "0.01719, 0.01721, 0.01734, 0.0175, 0.01765, 0.01774" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01028, 0.01053, 0.01077, 0.01082, 0.01078, 0.01101", \
-            "0.009988, 0.01014, 0.01039, 0.01056, 0.01049, 0.01055", \
-            "0.01048, 0.01058, 0.0108, 0.01099, 0.01117, 0.01121", \
-            "0.01429, 0.01426, 0.01437, 0.01456, 0.01472, 0.01481", \
-            "0.0202, 0.02004, 0.02004, 0.02017, 0.02028, 0.02038" \
+            "0.0104, 0.01063, 0.0109, 0.01113, 0.011, 0.01096", \
+            "0.01001, 0.01013, 0.01039, 0.01063, 0.01078, 0.01082", \
+            "0.01114, 0.01114, 0.01127, 0.01149, 0.01163, 0.0117", \
+            "0.02031, 0.02, 0.01979, 0.01976, 0.01988, 0.01989", \
+            "0.03334, 0.03277, 0.03209, 0.03184, 0.0317, 0.03172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01285, 0.01314, 0.01341, 0.01354, 0.01343, 0.01349", \
-            "0.01245, 0.01262, 0.01293, 0.01307, 0.01304, 0.01303", \
-            "0.01284, 0.01295, 0.01321, 0.01346, 0.01354, 0.01354", \
-            "0.01664, 0.0166, 0.01674, 0.01694, 0.01708, 0.01714", \
-            "0.02274, 0.02255, 0.02254, 0.0227, 0.02288, 0.02297" \
+            "0.01293, 0.01323, 0.01352, 0.01374, 0.0137, 0.01352", \
+            "0.01244, 0.01259, 0.0129, 0.01315, 0.01335, 0.01334", \
+            "0.01308, 0.01321, 0.01349, 0.01372, 0.01386, 0.01388", \
+            "0.02085, 0.02075, 0.02098, 0.02153, 0.02176, 0.02182", \
+            "0.03403, 0.03367, 0.03334, 0.03344, 0.03373, 0.03384" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003047;
-      rise_capacitance : 0.00308;
-      rise_capacitance_range (0.002757, 0.003398);
-      fall_capacitance : 0.003013;
-      fall_capacitance_range (0.002691, 0.003335);
+      capacitance : 0.003044;
+      rise_capacitance : 0.003076;
+      rise_capacitance_range (0.002758, 0.003388);
+      fall_capacitance : 0.003011;
+      fall_capacitance_range (0.00269, 0.003332);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00172");
+          values ("-0.001718");
         }
         fall_power (scalar) {
-          values ("0.001745");
+          values ("0.001747");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003019;
-      rise_capacitance : 0.003053;
-      rise_capacitance_range (0.002674, 0.003426);
-      fall_capacitance : 0.002986;
-      fall_capacitance_range (0.002608, 0.003363);
+      capacitance : 0.003016;
+      rise_capacitance : 0.003049;
+      rise_capacitance_range (0.002675, 0.003418);
+      fall_capacitance : 0.002984;
+      fall_capacitance_range (0.002607, 0.003359);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002096");
+          values ("-0.002094");
         }
         fall_power (scalar) {
-          values ("0.002112");
+          values ("0.002114");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006373;
-      rise_capacitance : 0.006341;
-      rise_capacitance_range (0.00505, 0.007624);
-      fall_capacitance : 0.006405;
-      fall_capacitance_range (0.005225, 0.007624);
+      capacitance : 0.006384;
+      rise_capacitance : 0.006358;
+      rise_capacitance_range (0.005066, 0.007642);
+      fall_capacitance : 0.00641;
+      fall_capacitance_range (0.005234, 0.007634);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001027");
+          values ("-0.001004");
         }
         fall_power (scalar) {
-          values ("0.008202");
+          values ("0.008219");
         }
       }
     }

@@ -98,44 +98,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.07982, 0.09274, 0.1254, 0.1976, 0.3554, 0.6178", \
-            "0.1038, 0.1167, 0.1494, 0.2219, 0.3797, 0.6418", \
-            "0.158, 0.1726, 0.2073, 0.2804, 0.4386, 0.7008", \
-            "0.2718, 0.2911, 0.3353, 0.413, 0.5714, 0.8332", \
-            "0.3644, 0.3867, 0.44, 0.5264, 0.688, 0.9511" \
+            "0.08295, 0.09589, 0.1286, 0.201, 0.3594, 0.6233", \
+            "0.116, 0.1294, 0.1626, 0.2354, 0.3939, 0.6559", \
+            "0.1761, 0.1921, 0.2292, 0.3032, 0.4612, 0.7233", \
+            "0.3293, 0.3515, 0.4046, 0.4922, 0.6543, 0.9167", \
+            "0.472, 0.4984, 0.5653, 0.6747, 0.8517, 1.122" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02127, 0.03133, 0.06641, 0.1654, 0.3949, 0.779", \
-            "0.02139, 0.03144, 0.06665, 0.1656, 0.395, 0.7791", \
-            "0.02786, 0.03776, 0.07073, 0.167, 0.3954, 0.779", \
-            "0.04879, 0.05978, 0.0907, 0.1772, 0.3991, 0.7808", \
-            "0.06886, 0.08057, 0.1142, 0.1942, 0.4085, 0.7862" \
+            "0.02135, 0.0314, 0.06649, 0.1654, 0.3949, 0.7791", \
+            "0.02329, 0.03331, 0.06774, 0.166, 0.3951, 0.7791", \
+            "0.03246, 0.04276, 0.07495, 0.169, 0.3963, 0.7795", \
+            "0.06314, 0.07567, 0.1106, 0.1934, 0.407, 0.784", \
+            "0.09523, 0.1091, 0.1513, 0.2356, 0.4372, 0.8031" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09278, 0.1063, 0.1381, 0.2021, 0.3352, 0.5549", \
-            "0.1148, 0.1281, 0.1601, 0.2243, 0.3577, 0.5774", \
-            "0.1642, 0.1788, 0.2129, 0.2784, 0.4122, 0.6319", \
-            "0.2627, 0.2812, 0.3235, 0.3954, 0.531, 0.7507", \
-            "0.3348, 0.3559, 0.406, 0.4866, 0.6273, 0.8493" \
+            "0.09524, 0.1088, 0.1406, 0.2048, 0.3386, 0.5597", \
+            "0.1241, 0.1378, 0.1704, 0.235, 0.3693, 0.589", \
+            "0.1809, 0.1965, 0.2327, 0.2995, 0.4337, 0.6535", \
+            "0.3154, 0.3366, 0.3868, 0.4686, 0.6104, 0.8318", \
+            "0.4269, 0.4521, 0.5152, 0.618, 0.779, 1.013" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02368, 0.03281, 0.06164, 0.1383, 0.3184, 0.623", \
-            "0.02371, 0.03291, 0.06179, 0.1386, 0.3188, 0.623", \
-            "0.02991, 0.03889, 0.06651, 0.1411, 0.3191, 0.623", \
-            "0.04993, 0.05937, 0.08629, 0.1544, 0.3259, 0.6262", \
-            "0.06935, 0.07933, 0.1081, 0.1729, 0.3382, 0.6335" \
+            "0.02376, 0.03287, 0.0617, 0.1384, 0.3184, 0.623", \
+            "0.02524, 0.03438, 0.06292, 0.1391, 0.319, 0.6231", \
+            "0.03387, 0.04312, 0.07067, 0.1439, 0.3208, 0.6237", \
+            "0.06424, 0.07499, 0.1051, 0.1726, 0.3375, 0.6315", \
+            "0.0965, 0.1087, 0.1447, 0.2163, 0.3762, 0.6604" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.07841, 0.09125, 0.1238, 0.196, 0.3537, 0.6161", \
-            "0.1032, 0.116, 0.1486, 0.221, 0.3788, 0.6409", \
-            "0.1579, 0.1724, 0.2071, 0.2802, 0.4384, 0.7006", \
-            "0.2718, 0.2911, 0.3354, 0.413, 0.5715, 0.8334", \
-            "0.3645, 0.3868, 0.4401, 0.5265, 0.688, 0.9512" \
+            "0.08178, 0.09467, 0.1272, 0.1996, 0.3579, 0.6217", \
+            "0.1163, 0.1298, 0.163, 0.2357, 0.3941, 0.6561", \
+            "0.1799, 0.1962, 0.234, 0.3085, 0.4664, 0.7286", \
+            "0.3455, 0.3686, 0.4246, 0.5163, 0.6807, 0.9435", \
+            "0.5046, 0.5324, 0.6038, 0.7218, 0.9065, 1.18" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02107, 0.03108, 0.06623, 0.1653, 0.3949, 0.779", \
-            "0.02116, 0.03121, 0.06647, 0.1655, 0.395, 0.7791", \
-            "0.02782, 0.0377, 0.07066, 0.167, 0.3954, 0.779", \
-            "0.04885, 0.05983, 0.09071, 0.1771, 0.3992, 0.781", \
-            "0.06892, 0.08064, 0.1142, 0.1942, 0.4085, 0.7864" \
+            "0.02121, 0.03121, 0.06634, 0.1653, 0.3948, 0.7791", \
+            "0.0234, 0.03341, 0.06784, 0.1661, 0.3952, 0.7791", \
+            "0.03349, 0.04397, 0.07611, 0.1696, 0.3965, 0.7796", \
+            "0.0671, 0.08026, 0.117, 0.1996, 0.4104, 0.7853", \
+            "0.1024, 0.1175, 0.163, 0.2509, 0.4495, 0.8097" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09495, 0.1085, 0.1404, 0.2044, 0.3376, 0.5573", \
-            "0.1162, 0.1296, 0.1616, 0.2258, 0.3593, 0.579", \
-            "0.165, 0.1797, 0.2138, 0.2794, 0.4133, 0.633", \
-            "0.2632, 0.2816, 0.324, 0.3958, 0.5315, 0.7513", \
-            "0.3351, 0.3562, 0.4063, 0.4869, 0.6276, 0.8496" \
+            "0.09737, 0.111, 0.1429, 0.207, 0.341, 0.5619", \
+            "0.1258, 0.1395, 0.1723, 0.2371, 0.3713, 0.5911", \
+            "0.185, 0.2008, 0.2375, 0.3049, 0.4392, 0.6589", \
+            "0.3312, 0.3532, 0.4059, 0.4915, 0.6362, 0.8585", \
+            "0.4561, 0.4828, 0.5502, 0.6607, 0.8301, 1.069" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02371, 0.03288, 0.06173, 0.1384, 0.3184, 0.623", \
-            "0.02376, 0.033, 0.06195, 0.1387, 0.3188, 0.6231", \
-            "0.02993, 0.03893, 0.06667, 0.1412, 0.3191, 0.623", \
-            "0.0499, 0.05937, 0.08617, 0.1545, 0.3261, 0.6264", \
-            "0.06931, 0.07929, 0.108, 0.173, 0.3383, 0.6337" \
+            "0.02382, 0.03297, 0.06181, 0.1385, 0.3185, 0.6231", \
+            "0.02543, 0.03461, 0.06326, 0.1393, 0.3191, 0.6231", \
+            "0.03469, 0.04405, 0.07163, 0.1447, 0.3213, 0.624", \
+            "0.06811, 0.0794, 0.1109, 0.1789, 0.3422, 0.6338", \
+            "0.1039, 0.1172, 0.1559, 0.2312, 0.3896, 0.67" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06396, 0.07688, 0.1095, 0.1817, 0.3393, 0.6018", \
-            "0.09187, 0.1046, 0.1371, 0.2094, 0.3668, 0.6289", \
-            "0.1458, 0.1617, 0.1976, 0.2707, 0.4288, 0.6907", \
-            "0.2481, 0.2696, 0.3191, 0.3986, 0.556, 0.8176", \
-            "0.3273, 0.3517, 0.4121, 0.5052, 0.6667, 0.9297" \
+            "0.06999, 0.08296, 0.1157, 0.188, 0.3459, 0.6086", \
+            "0.116, 0.1301, 0.1639, 0.2367, 0.3949, 0.6569", \
+            "0.2158, 0.2347, 0.2762, 0.3505, 0.5077, 0.7696", \
+            "0.4618, 0.4899, 0.5612, 0.6694, 0.8347, 1.096", \
+            "0.636, 0.6689, 0.7623, 0.9205, 1.133, 1.408" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0209, 0.03089, 0.06614, 0.1653, 0.3949, 0.7789", \
-            "0.02157, 0.03142, 0.06649, 0.1655, 0.3952, 0.779", \
-            "0.03407, 0.04327, 0.07352, 0.1678, 0.3954, 0.7791", \
-            "0.06275, 0.07397, 0.1035, 0.1822, 0.4004, 0.7817", \
-            "0.08874, 0.1011, 0.1362, 0.2081, 0.4137, 0.7886" \
+            "0.02127, 0.03124, 0.06633, 0.1653, 0.3948, 0.7789", \
+            "0.0272, 0.03651, 0.06928, 0.1664, 0.3952, 0.7791", \
+            "0.04755, 0.05725, 0.08467, 0.1719, 0.397, 0.7798", \
+            "0.1172, 0.1305, 0.1674, 0.2333, 0.4202, 0.7873", \
+            "0.1956, 0.2108, 0.2629, 0.3516, 0.5083, 0.8315" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.07384, 0.08726, 0.1192, 0.183, 0.3156, 0.5358", \
-            "0.09992, 0.113, 0.1447, 0.2087, 0.3417, 0.5613", \
-            "0.1515, 0.167, 0.2021, 0.268, 0.4018, 0.6212", \
-            "0.2443, 0.2649, 0.3116, 0.3849, 0.5196, 0.7391", \
-            "0.3136, 0.3372, 0.3938, 0.4797, 0.6203, 0.8416" \
+            "0.07838, 0.09181, 0.1238, 0.1878, 0.3208, 0.5409", \
+            "0.1202, 0.1343, 0.1673, 0.2319, 0.3655, 0.585", \
+            "0.2167, 0.2347, 0.2743, 0.3419, 0.4749, 0.6945", \
+            "0.4282, 0.4547, 0.5186, 0.6142, 0.7596, 0.9802", \
+            "0.5342, 0.5655, 0.6492, 0.7835, 0.9653, 1.202" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02322, 0.03236, 0.0614, 0.1383, 0.3184, 0.623", \
-            "0.0231, 0.0324, 0.06143, 0.1384, 0.3184, 0.6228", \
-            "0.03538, 0.04366, 0.06948, 0.1424, 0.3199, 0.6231", \
-            "0.06299, 0.07274, 0.09791, 0.1594, 0.3272, 0.6277", \
-            "0.08795, 0.09917, 0.1283, 0.1862, 0.3431, 0.6357" \
+            "0.02346, 0.03261, 0.06159, 0.1384, 0.3184, 0.623", \
+            "0.02825, 0.03683, 0.06451, 0.1401, 0.3192, 0.6231", \
+            "0.04777, 0.05611, 0.07965, 0.1477, 0.3224, 0.6243", \
+            "0.1055, 0.1176, 0.1474, 0.2017, 0.3488, 0.635", \
+            "0.1788, 0.193, 0.2324, 0.2968, 0.4229, 0.6806" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09302, 0.106, 0.1385, 0.2108, 0.3684, 0.6314", \
-            "0.1201, 0.133, 0.1657, 0.2384, 0.3961, 0.6582", \
-            "0.1581, 0.171, 0.2035, 0.2757, 0.4348, 0.697", \
-            "0.2233, 0.2367, 0.2698, 0.3427, 0.5014, 0.7633", \
-            "0.2653, 0.2798, 0.3141, 0.3877, 0.5471, 0.809" \
+            "0.09634, 0.1093, 0.1419, 0.2142, 0.3726, 0.6363", \
+            "0.1295, 0.1424, 0.1751, 0.2475, 0.4064, 0.6685", \
+            "0.1796, 0.1925, 0.225, 0.2975, 0.4561, 0.7182", \
+            "0.259, 0.2722, 0.3049, 0.3772, 0.5348, 0.7967", \
+            "0.2593, 0.2729, 0.3061, 0.3785, 0.5362, 0.7983" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0213, 0.03135, 0.06645, 0.1654, 0.3949, 0.7791", \
-            "0.02128, 0.03141, 0.06659, 0.1655, 0.3951, 0.779", \
-            "0.02115, 0.0312, 0.06636, 0.1653, 0.3953, 0.7791", \
-            "0.02365, 0.03346, 0.06765, 0.1661, 0.395, 0.7786", \
-            "0.02773, 0.0374, 0.07025, 0.168, 0.396, 0.7788" \
+            "0.02134, 0.03138, 0.06647, 0.1654, 0.3948, 0.779", \
+            "0.02129, 0.03143, 0.06659, 0.1656, 0.3951, 0.779", \
+            "0.02123, 0.03128, 0.06644, 0.1653, 0.3951, 0.779", \
+            "0.02325, 0.03296, 0.06732, 0.1656, 0.3949, 0.7787", \
+            "0.02534, 0.0348, 0.06829, 0.166, 0.3953, 0.7789" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1071, 0.1204, 0.1523, 0.2163, 0.3492, 0.5689", \
-            "0.1325, 0.1459, 0.1779, 0.2422, 0.3747, 0.5943", \
-            "0.1723, 0.1855, 0.2172, 0.281, 0.4151, 0.6348", \
-            "0.255, 0.2684, 0.3006, 0.3651, 0.4993, 0.7187", \
-            "0.3227, 0.3368, 0.3701, 0.4356, 0.5716, 0.7922" \
+            "0.1104, 0.1237, 0.1557, 0.2198, 0.3536, 0.5745", \
+            "0.1397, 0.153, 0.185, 0.2493, 0.3831, 0.6026", \
+            "0.1923, 0.2055, 0.2372, 0.301, 0.4346, 0.6543", \
+            "0.3166, 0.3299, 0.3619, 0.4259, 0.5581, 0.7776", \
+            "0.4076, 0.4212, 0.4537, 0.5179, 0.6509, 0.8706" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02371, 0.03288, 0.06176, 0.1384, 0.3184, 0.623", \
-            "0.02372, 0.03293, 0.06192, 0.1387, 0.3187, 0.6229", \
-            "0.02332, 0.03253, 0.06132, 0.1382, 0.3185, 0.6231", \
-            "0.02503, 0.03416, 0.06268, 0.1392, 0.3187, 0.6221", \
-            "0.02878, 0.0376, 0.06525, 0.1415, 0.3223, 0.6244" \
+            "0.02381, 0.03294, 0.0618, 0.1384, 0.3184, 0.6228", \
+            "0.02366, 0.03288, 0.06197, 0.1388, 0.3189, 0.6229", \
+            "0.02333, 0.03257, 0.06161, 0.1384, 0.3188, 0.6231", \
+            "0.02504, 0.03399, 0.06251, 0.1385, 0.3182, 0.6224", \
+            "0.02732, 0.03597, 0.06369, 0.1396, 0.3188, 0.6227" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09302, 0.106, 0.1385, 0.2108, 0.3684, 0.6314", \
-            "0.1201, 0.133, 0.1657, 0.2384, 0.3961, 0.6582", \
-            "0.1581, 0.171, 0.2035, 0.2757, 0.4348, 0.697", \
-            "0.2481, 0.2696, 0.3191, 0.3986, 0.556, 0.8176", \
-            "0.3273, 0.3517, 0.4121, 0.5052, 0.6667, 0.9297" \
+            "0.09634, 0.1093, 0.1419, 0.2142, 0.3726, 0.6363", \
+            "0.1295, 0.1424, 0.1751, 0.2475, 0.4064, 0.6685", \
+            "0.2158, 0.2347, 0.2762, 0.3505, 0.5077, 0.7696", \
+            "0.4618, 0.4899, 0.5612, 0.6694, 0.8347, 1.096", \
+            "0.636, 0.6689, 0.7623, 0.9205, 1.133, 1.408" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0213, 0.03135, 0.06645, 0.1654, 0.3949, 0.7791", \
-            "0.02157, 0.03142, 0.06659, 0.1655, 0.3952, 0.779", \
-            "0.03407, 0.04327, 0.07352, 0.1678, 0.3954, 0.7791", \
-            "0.06275, 0.07397, 0.1035, 0.1822, 0.4004, 0.7817", \
-            "0.08874, 0.1011, 0.1362, 0.2081, 0.4137, 0.7886" \
+            "0.02134, 0.03138, 0.06647, 0.1654, 0.3948, 0.779", \
+            "0.0272, 0.03651, 0.06928, 0.1664, 0.3952, 0.7791", \
+            "0.04755, 0.05725, 0.08467, 0.1719, 0.397, 0.7798", \
+            "0.1172, 0.1305, 0.1674, 0.2333, 0.4202, 0.7873", \
+            "0.1956, 0.2108, 0.2629, 0.3516, 0.5083, 0.8315" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1071, 0.1204, 0.1523, 0.2163, 0.3492, 0.5689", \
-            "0.1325, 0.1459, 0.1779, 0.2422, 0.3747, 0.5943", \
-            "0.1723, 0.1855, 0.2172, 0.281, 0.4151, 0.6348", \
-            "0.255, 0.2684, 0.3116, 0.3849, 0.5196, 0.7391", \
-            "0.3227, 0.3372, 0.3938, 0.4797, 0.6203, 0.8416" \
+            "0.1104, 0.1237, 0.1557, 0.2198, 0.3536, 0.5745", \
+            "0.1397, 0.153, 0.185, 0.2493, 0.3831, 0.6026", \
+            "0.2167, 0.2347, 0.2743, 0.3419, 0.4749, 0.6945", \
+            "0.4282, 0.4547, 0.5186, 0.6142, 0.7596, 0.9802", \
+            "0.5342, 0.5655, 0.6492, 0.7835, 0.9653, 1.202" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02371, 0.03288, 0.06176, 0.1384, 0.3184, 0.623", \
-            "0.02372, 0.03293, 0.06192, 0.1387, 0.3187, 0.6229", \
-            "0.03538, 0.04366, 0.06948, 0.1424, 0.3199, 0.6231", \
-            "0.06299, 0.07274, 0.09791, 0.1594, 0.3272, 0.6277", \
-            "0.08795, 0.09917, 0.1283, 0.1862, 0.3431, 0.6357" \
+            "0.02381, 0.03294, 0.0618, 0.1384, 0.3184, 0.623", \
+            "0.02825, 0.03683, 0.06451, 0.1401, 0.3192, 0.6231", \
+            "0.04777, 0.05611, 0.07965, 0.1477, 0.3224, 0.6243", \
+            "0.1055, 0.1176, 0.1474, 0.2017, 0.3488, 0.635", \
+            "0.1788, 0.193, 0.2324, 0.2968, 0.4229, 0.6806" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01369, 0.01371, 0.01419, 0.0146, 0.0149, 0.01487", \
-            "0.01357, 0.01351, 0.0139, 0.01432, 0.0144, 0.01447", \
-            "0.0149, 0.01441, 0.01436, 0.0147, 0.01512, 0.01528", \
-            "0.02413, 0.02235, 0.02103, 0.02063, 0.02069, 0.02083", \
-            "0.03725, 0.03448, 0.03178, 0.03057, 0.0302, 0.03016" \
+            "0.01373, 0.01373, 0.01422, 0.01475, 0.01494, 0.01479", \
+            "0.01377, 0.0136, 0.0139, 0.01442, 0.01468, 0.01479", \
+            "0.01595, 0.01516, 0.01483, 0.01505, 0.01544, 0.01562", \
+            "0.0308, 0.02839, 0.02607, 0.02501, 0.02474, 0.0248", \
+            "0.05234, 0.04898, 0.04443, 0.04193, 0.04071, 0.04032" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01993, 0.01987, 0.02034, 0.02081, 0.02097, 0.02076", \
-            "0.01986, 0.01964, 0.02009, 0.02062, 0.0207, 0.02054", \
-            "0.02141, 0.0207, 0.02066, 0.02109, 0.02147, 0.02144", \
-            "0.03084, 0.02886, 0.02742, 0.02718, 0.02738, 0.02751", \
-            "0.04387, 0.04101, 0.03804, 0.03702, 0.03686, 0.03693" \
+            "0.01995, 0.0199, 0.02035, 0.02088, 0.02083, 0.02104", \
+            "0.02004, 0.01972, 0.02009, 0.02064, 0.02087, 0.02074", \
+            "0.02203, 0.02113, 0.02098, 0.02138, 0.02174, 0.0217", \
+            "0.03579, 0.03339, 0.03118, 0.03091, 0.0312, 0.03133", \
+            "0.05747, 0.05421, 0.04951, 0.04751, 0.04718, 0.04725" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01132, 0.01134, 0.01184, 0.01227, 0.01255, 0.01255", \
-            "0.01115, 0.01111, 0.0115, 0.01193, 0.01199, 0.01207", \
-            "0.01248, 0.01199, 0.01194, 0.01228, 0.01265, 0.01281", \
-            "0.02172, 0.01994, 0.01862, 0.01821, 0.01827, 0.01841", \
-            "0.03484, 0.03208, 0.02937, 0.02815, 0.02778, 0.02774" \
+            "0.01136, 0.01138, 0.01188, 0.01237, 0.01262, 0.0125", \
+            "0.01138, 0.01121, 0.01151, 0.01202, 0.01234, 0.01244", \
+            "0.01374, 0.0129, 0.01253, 0.01272, 0.01311, 0.01328", \
+            "0.03022, 0.02772, 0.02515, 0.02396, 0.02365, 0.02369", \
+            "0.05426, 0.05088, 0.04592, 0.04302, 0.04161, 0.04113" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02227, 0.02225, 0.0227, 0.0232, 0.02335, 0.02311", \
-            "0.02216, 0.02195, 0.02241, 0.02294, 0.02293, 0.02282", \
-            "0.02369, 0.02298, 0.02295, 0.0234, 0.02379, 0.02377", \
-            "0.03309, 0.03111, 0.02968, 0.02946, 0.02968, 0.02982", \
-            "0.04611, 0.04326, 0.0403, 0.03929, 0.03916, 0.03924" \
+            "0.0223, 0.02229, 0.02272, 0.02325, 0.02328, 0.0232", \
+            "0.02235, 0.02203, 0.0224, 0.02296, 0.02325, 0.02313", \
+            "0.02442, 0.02349, 0.02332, 0.02374, 0.0241, 0.02408", \
+            "0.03965, 0.0372, 0.03477, 0.03441, 0.03472, 0.03486", \
+            "0.06397, 0.06071, 0.05563, 0.05319, 0.0527, 0.05274" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01021, 0.01035, 0.01098, 0.01131, 0.01174, 0.01174", \
-            "0.01016, 0.01009, 0.0105, 0.01106, 0.01119, 0.01128", \
-            "0.01422, 0.0134, 0.01316, 0.01343, 0.01396, 0.01412", \
-            "0.03416, 0.03172, 0.0297, 0.02906, 0.02904, 0.02914", \
-            "0.06142, 0.05802, 0.05404, 0.05235, 0.05175, 0.05163" \
+            "0.01038, 0.01045, 0.01105, 0.01166, 0.01154, 0.01161", \
+            "0.01105, 0.01062, 0.01071, 0.01125, 0.01144, 0.01155", \
+            "0.02064, 0.01904, 0.0178, 0.01751, 0.0177, 0.01784", \
+            "0.07084, 0.06716, 0.06159, 0.05816, 0.05645, 0.05588", \
+            "0.1396, 0.135, 0.1253, 0.1176, 0.1131, 0.1109" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02479, 0.0248, 0.02543, 0.02582, 0.02572, 0.02547", \
-            "0.02488, 0.02471, 0.0252, 0.02586, 0.02581, 0.02569", \
-            "0.02933, 0.02829, 0.02809, 0.02846, 0.02901, 0.02897", \
-            "0.0495, 0.04693, 0.0447, 0.04425, 0.04435, 0.04444", \
-            "0.07661, 0.07329, 0.06898, 0.06745, 0.06709, 0.06707" \
+            "0.02493, 0.02492, 0.02552, 0.02601, 0.02569, 0.02509", \
+            "0.0255, 0.02501, 0.02525, 0.02581, 0.02596, 0.02581", \
+            "0.03385, 0.03238, 0.03164, 0.03173, 0.03197, 0.03189", \
+            "0.07882, 0.07589, 0.0715, 0.07005, 0.06979, 0.06953", \
+            "0.1464, 0.1425, 0.1342, 0.1279, 0.1253, 0.1242" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02598, 0.02604, 0.02642, 0.02683, 0.02702, 0.02721", \
-            "0.02632, 0.02632, 0.02676, 0.02719, 0.02713, 0.02722", \
-            "0.02813, 0.02812, 0.02855, 0.02904, 0.02931, 0.02945", \
-            "0.03702, 0.03682, 0.0371, 0.03759, 0.03805, 0.03791", \
-            "0.0495, 0.04903, 0.04903, 0.04944, 0.04988, 0.05" \
+            "0.02607, 0.02613, 0.02651, 0.02693, 0.02711, 0.02715", \
+            "0.02629, 0.02629, 0.02675, 0.02725, 0.02746, 0.02765", \
+            "0.02891, 0.02887, 0.02928, 0.02976, 0.02999, 0.03009", \
+            "0.03915, 0.03894, 0.03919, 0.03969, 0.03981, 0.03995", \
+            "0.05146, 0.0511, 0.05123, 0.05169, 0.05221, 0.05227" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0177, 0.01765, 0.01807, 0.0185, 0.01881, 0.01905", \
-            "0.01755, 0.01738, 0.01788, 0.01834, 0.01812, 0.01823", \
-            "0.01887, 0.01871, 0.0192, 0.01972, 0.02018, 0.02027", \
-            "0.02777, 0.02741, 0.02767, 0.02819, 0.0286, 0.02877", \
-            "0.04154, 0.04091, 0.04095, 0.0414, 0.04185, 0.04201" \
+            "0.01773, 0.0177, 0.01812, 0.0187, 0.01894, 0.01905", \
+            "0.01749, 0.01733, 0.01785, 0.01843, 0.01888, 0.01899", \
+            "0.01932, 0.01914, 0.0196, 0.02014, 0.02048, 0.0206", \
+            "0.02932, 0.02888, 0.02899, 0.02938, 0.0298, 0.02996", \
+            "0.04196, 0.04133, 0.04126, 0.0415, 0.04182, 0.04195" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01809, 0.01819, 0.0187, 0.01907, 0.01938, 0.01947", \
-            "0.01824, 0.0182, 0.01863, 0.01913, 0.01916, 0.01925", \
-            "0.02118, 0.02076, 0.02086, 0.02124, 0.02164, 0.02179", \
-            "0.03559, 0.03427, 0.0334, 0.03332, 0.03354, 0.03353", \
-            "0.05546, 0.05353, 0.05154, 0.05089, 0.05082, 0.05081" \
+            "0.01822, 0.01829, 0.01878, 0.01929, 0.01933, 0.01938", \
+            "0.01867, 0.01846, 0.01873, 0.01925, 0.01945, 0.0196", \
+            "0.02477, 0.02395, 0.02354, 0.02364, 0.02385, 0.02397", \
+            "0.055, 0.05305, 0.05039, 0.04893, 0.04813, 0.04792", \
+            "0.09553, 0.09305, 0.08825, 0.08462, 0.08265, 0.0816" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02124, 0.02123, 0.02175, 0.02216, 0.02227, 0.02226", \
-            "0.02122, 0.02105, 0.02154, 0.0221, 0.02196, 0.02196", \
-            "0.0241, 0.0235, 0.02364, 0.02409, 0.0246, 0.02462", \
-            "0.03863, 0.03717, 0.03618, 0.03622, 0.03647, 0.0366", \
-            "0.05907, 0.0571, 0.05497, 0.05443, 0.05447, 0.05454" \
+            "0.02133, 0.02131, 0.02182, 0.02236, 0.02232, 0.02207", \
+            "0.02149, 0.02117, 0.02155, 0.02212, 0.02242, 0.0224", \
+            "0.02658, 0.02576, 0.02562, 0.02594, 0.02622, 0.02624", \
+            "0.05407, 0.05239, 0.05025, 0.04971, 0.0498, 0.04975", \
+            "0.09417, 0.09193, 0.08773, 0.08471, 0.08354, 0.08307" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003219;
-      rise_capacitance : 0.003249;
-      rise_capacitance_range (0.002918, 0.003577);
+      capacitance : 0.003221;
+      rise_capacitance : 0.003254;
+      rise_capacitance_range (0.002917, 0.003586);
       fall_capacitance : 0.003188;
-      fall_capacitance_range (0.002854, 0.003522);
+      fall_capacitance_range (0.002852, 0.003523);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002244");
+          values ("-0.002242");
         }
         fall_power (scalar) {
-          values ("0.002272");
+          values ("0.002274");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003191;
-      rise_capacitance : 0.003222;
-      rise_capacitance_range (0.002834, 0.003605);
+      capacitance : 0.003193;
+      rise_capacitance : 0.003225;
+      rise_capacitance_range (0.002834, 0.003611);
       fall_capacitance : 0.00316;
-      fall_capacitance_range (0.00277, 0.00355);
+      fall_capacitance_range (0.002769, 0.003551);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00269");
+          values ("-0.002687");
         }
         fall_power (scalar) {
-          values ("0.002709");
+          values ("0.002711");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006622;
-      rise_capacitance : 0.006589;
-      rise_capacitance_range (0.005213, 0.007957);
-      fall_capacitance : 0.006655;
-      fall_capacitance_range (0.005388, 0.007957);
+      capacitance : 0.006613;
+      rise_capacitance : 0.006576;
+      rise_capacitance_range (0.005212, 0.007944);
+      fall_capacitance : 0.00665;
+      fall_capacitance_range (0.00539, 0.007939);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001221");
+          values ("-0.001224");
         }
         fall_power (scalar) {
-          values ("0.01049");
+          values ("0.0105");
         }
       }
     }

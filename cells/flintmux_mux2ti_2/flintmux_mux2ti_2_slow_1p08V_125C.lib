@@ -98,44 +98,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1826, 0.2126, 0.2893, 0.4654, 0.8551, 1.503", \
-            "0.2136, 0.2437, 0.3206, 0.497, 0.8865, 1.534", \
-            "0.3016, 0.3317, 0.4085, 0.5851, 0.9747, 1.622", \
-            "0.544, 0.5835, 0.6705, 0.8494, 1.239, 1.886", \
-            "0.7433, 0.7931, 0.8958, 1.08, 1.469, 2.115" \
+            "0.1868, 0.2168, 0.2937, 0.4707, 0.8621, 1.51", \
+            "0.2332, 0.2635, 0.3404, 0.5172, 0.9066, 1.554", \
+            "0.3495, 0.3823, 0.4618, 0.6384, 1.028, 1.675", \
+            "0.6179, 0.6645, 0.7628, 0.9463, 1.335, 1.982", \
+            "0.8754, 0.9351, 1.06, 1.261, 1.651, 2.297" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04851, 0.07141, 0.156, 0.3971, 0.9518, 1.878", \
-            "0.04863, 0.07159, 0.1563, 0.3972, 0.9518, 1.878", \
-            "0.04973, 0.07237, 0.1567, 0.3973, 0.9517, 1.878", \
-            "0.07932, 0.1004, 0.1748, 0.4033, 0.9533, 1.878", \
-            "0.1125, 0.1361, 0.2037, 0.4163, 0.9579, 1.881" \
+            "0.04855, 0.07142, 0.156, 0.3971, 0.9518, 1.878", \
+            "0.04966, 0.07243, 0.1569, 0.3973, 0.9517, 1.878", \
+            "0.05766, 0.07969, 0.1612, 0.399, 0.9522, 1.878", \
+            "0.09908, 0.1225, 0.1939, 0.4127, 0.9562, 1.88", \
+            "0.1459, 0.1742, 0.2467, 0.4425, 0.9663, 1.884" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2123, 0.2492, 0.3253, 0.4824, 0.8157, 1.367", \
-            "0.2466, 0.2789, 0.3558, 0.5133, 0.8465, 1.398", \
-            "0.3268, 0.359, 0.4358, 0.5938, 0.9272, 1.478", \
-            "0.5448, 0.5847, 0.6718, 0.8352, 1.17, 1.72", \
-            "0.7142, 0.7624, 0.8635, 1.035, 1.37, 1.921" \
+            "0.2172, 0.2523, 0.3285, 0.4861, 0.8215, 1.372", \
+            "0.2601, 0.2925, 0.3698, 0.528, 0.8616, 1.413", \
+            "0.3635, 0.3976, 0.4774, 0.6372, 0.9718, 1.524", \
+            "0.6115, 0.6565, 0.7526, 0.9222, 1.257, 1.808", \
+            "0.8323, 0.8888, 1.008, 1.198, 1.539, 2.089" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05618, 0.07745, 0.1467, 0.3336, 0.7716, 1.509", \
-            "0.05623, 0.07757, 0.147, 0.3339, 0.7715, 1.509", \
-            "0.05679, 0.07808, 0.1473, 0.3338, 0.7715, 1.509", \
-            "0.08481, 0.1051, 0.1682, 0.3451, 0.7751, 1.51", \
-            "0.1172, 0.1388, 0.1985, 0.3634, 0.7831, 1.514" \
+            "0.0562, 0.07745, 0.1467, 0.3336, 0.7715, 1.509", \
+            "0.05676, 0.07803, 0.1472, 0.3341, 0.7716, 1.509", \
+            "0.06283, 0.08371, 0.1516, 0.3363, 0.7722, 1.509", \
+            "0.1017, 0.1234, 0.186, 0.3564, 0.7802, 1.513", \
+            "0.1482, 0.1735, 0.2374, 0.3939, 0.7974, 1.52" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1791, 0.2088, 0.2852, 0.4614, 0.8511, 1.499", \
-            "0.2111, 0.2409, 0.3174, 0.4938, 0.8832, 1.531", \
-            "0.3006, 0.3304, 0.4069, 0.5834, 0.973, 1.621", \
-            "0.5441, 0.5836, 0.6704, 0.8494, 1.239, 1.886", \
-            "0.7436, 0.7934, 0.8961, 1.08, 1.469, 2.116" \
+            "0.1836, 0.2134, 0.29, 0.4667, 0.8579, 1.505", \
+            "0.2318, 0.262, 0.3387, 0.5154, 0.9049, 1.552", \
+            "0.353, 0.3862, 0.466, 0.6428, 1.032, 1.68", \
+            "0.6373, 0.6862, 0.7887, 0.9746, 1.364, 2.01", \
+            "0.9152, 0.9781, 1.112, 1.321, 1.713, 2.359" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04782, 0.07074, 0.1556, 0.3969, 0.9518, 1.878", \
-            "0.04798, 0.07085, 0.156, 0.3972, 0.9518, 1.878", \
-            "0.0492, 0.07174, 0.1563, 0.3972, 0.9517, 1.878", \
-            "0.0792, 0.1003, 0.1746, 0.4034, 0.9535, 1.878", \
-            "0.1126, 0.1361, 0.2036, 0.4163, 0.9582, 1.881" \
+            "0.04792, 0.07079, 0.1556, 0.3969, 0.9517, 1.878", \
+            "0.04933, 0.07213, 0.1567, 0.3972, 0.9517, 1.878", \
+            "0.05849, 0.08051, 0.162, 0.3993, 0.9523, 1.878", \
+            "0.1046, 0.1291, 0.2006, 0.4157, 0.9572, 1.88", \
+            "0.1561, 0.1863, 0.2624, 0.4544, 0.9705, 1.886" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2182, 0.2547, 0.331, 0.4882, 0.8215, 1.372", \
-            "0.2509, 0.2833, 0.3604, 0.518, 0.8513, 1.402", \
-            "0.3299, 0.3622, 0.4391, 0.5972, 0.9306, 1.482", \
-            "0.5465, 0.5864, 0.6736, 0.8373, 1.172, 1.723", \
-            "0.7156, 0.7638, 0.8648, 1.037, 1.372, 1.923" \
+            "0.2228, 0.2579, 0.3342, 0.492, 0.8277, 1.378", \
+            "0.2643, 0.2969, 0.3744, 0.5327, 0.8664, 1.418", \
+            "0.3687, 0.4033, 0.4834, 0.6442, 0.9789, 1.531", \
+            "0.6306, 0.6773, 0.7766, 0.9487, 1.285, 1.835", \
+            "0.8708, 0.9301, 1.057, 1.254, 1.598, 2.149" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05638, 0.07768, 0.1469, 0.3337, 0.7715, 1.509", \
-            "0.05643, 0.07776, 0.1473, 0.3338, 0.7715, 1.509", \
-            "0.057, 0.07824, 0.1475, 0.334, 0.7716, 1.509", \
-            "0.08478, 0.1051, 0.1684, 0.3455, 0.7754, 1.51", \
-            "0.1172, 0.1388, 0.1986, 0.3636, 0.7836, 1.515" \
+            "0.05643, 0.07774, 0.1469, 0.3337, 0.7714, 1.509", \
+            "0.05711, 0.07847, 0.1476, 0.3344, 0.7717, 1.509", \
+            "0.06375, 0.08477, 0.1526, 0.3369, 0.7724, 1.509", \
+            "0.1064, 0.129, 0.192, 0.3609, 0.7821, 1.514", \
+            "0.1578, 0.1849, 0.2519, 0.407, 0.8041, 1.523" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1474, 0.1773, 0.2539, 0.43, 0.8193, 1.467", \
-            "0.177, 0.2069, 0.2834, 0.4597, 0.8491, 1.497", \
-            "0.2687, 0.2994, 0.3759, 0.5524, 0.942, 1.59", \
-            "0.4788, 0.5254, 0.6188, 0.7974, 1.186, 1.833", \
-            "0.6386, 0.6972, 0.8144, 1.001, 1.388, 2.034" \
+            "0.153, 0.183, 0.2597, 0.4362, 0.8256, 1.473", \
+            "0.2089, 0.2396, 0.3168, 0.4936, 0.883, 1.53", \
+            "0.3531, 0.3904, 0.4728, 0.6498, 1.039, 1.686", \
+            "0.7584, 0.8221, 0.9477, 1.138, 1.525, 2.171", \
+            "1.142, 1.226, 1.41, 1.651, 2.041, 2.684" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04747, 0.07032, 0.1555, 0.3969, 0.9516, 1.878", \
-            "0.04751, 0.0705, 0.1558, 0.3972, 0.9518, 1.878", \
-            "0.05396, 0.07429, 0.1568, 0.397, 0.9516, 1.878", \
-            "0.103, 0.1234, 0.1871, 0.4072, 0.9545, 1.878", \
-            "0.1464, 0.1722, 0.2327, 0.426, 0.9606, 1.882" \
+            "0.04762, 0.07044, 0.1555, 0.3969, 0.9517, 1.878", \
+            "0.05156, 0.07357, 0.157, 0.3975, 0.9517, 1.878", \
+            "0.0746, 0.09317, 0.1671, 0.4005, 0.9523, 1.878", \
+            "0.1675, 0.191, 0.244, 0.4287, 0.9592, 1.881", \
+            "0.271, 0.3046, 0.3732, 0.5099, 0.9807, 1.888" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1743, 0.2074, 0.2834, 0.4399, 0.7726, 1.323", \
-            "0.2037, 0.2356, 0.3114, 0.4675, 0.7999, 1.35", \
-            "0.2928, 0.3247, 0.4007, 0.5576, 0.8901, 1.441", \
-            "0.4962, 0.5409, 0.6321, 0.7951, 1.129, 1.678", \
-            "0.641, 0.6961, 0.8071, 0.98, 1.313, 1.863" \
+            "0.1789, 0.2117, 0.2878, 0.4445, 0.7781, 1.329", \
+            "0.2258, 0.2581, 0.3346, 0.4917, 0.8242, 1.375", \
+            "0.3652, 0.4014, 0.4823, 0.6413, 0.974, 1.525", \
+            "0.7635, 0.8215, 0.937, 1.112, 1.446, 1.996", \
+            "1.11, 1.186, 1.348, 1.565, 1.908, 2.456" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05473, 0.07605, 0.1457, 0.3331, 0.7713, 1.509", \
-            "0.05471, 0.07597, 0.1458, 0.3331, 0.771, 1.509", \
-            "0.05842, 0.07824, 0.1466, 0.3331, 0.7706, 1.508", \
-            "0.1065, 0.1252, 0.1797, 0.3498, 0.7767, 1.51", \
-            "0.1491, 0.1717, 0.2236, 0.3728, 0.7864, 1.517" \
+            "0.05484, 0.07617, 0.1458, 0.3331, 0.7712, 1.509", \
+            "0.05679, 0.07774, 0.1469, 0.3334, 0.7709, 1.509", \
+            "0.07503, 0.09337, 0.1567, 0.3377, 0.7718, 1.509", \
+            "0.1607, 0.1814, 0.2283, 0.3737, 0.7853, 1.515", \
+            "0.2557, 0.2841, 0.3389, 0.4509, 0.8137, 1.525" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1956, 0.2455, 0.3219, 0.4981, 0.8887, 1.536", \
-            "0.2519, 0.282, 0.3586, 0.5342, 0.9237, 1.571", \
-            "0.3353, 0.3654, 0.4423, 0.6194, 1.009, 1.656", \
-            "0.4935, 0.5238, 0.6006, 0.7774, 1.166, 1.814", \
-            "0.6076, 0.639, 0.7167, 0.8936, 1.283, 1.93" \
+            "0.2067, 0.2496, 0.326, 0.5024, 0.8936, 1.541", \
+            "0.266, 0.2961, 0.3728, 0.55, 0.9395, 1.587", \
+            "0.3721, 0.4022, 0.4789, 0.6559, 1.045, 1.693", \
+            "0.5874, 0.6177, 0.6944, 0.871, 1.26, 1.908", \
+            "0.7366, 0.7676, 0.8448, 1.021, 1.41, 2.058" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04856, 0.07144, 0.1561, 0.3971, 0.9516, 1.878", \
-            "0.04856, 0.07157, 0.1564, 0.3971, 0.9518, 1.878", \
-            "0.04872, 0.07159, 0.1563, 0.3974, 0.9517, 1.878", \
-            "0.05001, 0.0726, 0.1565, 0.3964, 0.9513, 1.878", \
-            "0.05411, 0.07588, 0.1583, 0.3975, 0.9508, 1.877" \
+            "0.04856, 0.07141, 0.1561, 0.3969, 0.9516, 1.878", \
+            "0.0488, 0.0717, 0.1563, 0.3972, 0.9518, 1.878", \
+            "0.04867, 0.07154, 0.1565, 0.3975, 0.9517, 1.878", \
+            "0.05045, 0.07271, 0.1567, 0.3971, 0.9514, 1.878", \
+            "0.05417, 0.07554, 0.1579, 0.3972, 0.9511, 1.878" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2515, 0.2837, 0.3602, 0.5173, 0.8514, 1.402", \
-            "0.2868, 0.3191, 0.3956, 0.5514, 0.8842, 1.435", \
-            "0.3653, 0.3976, 0.4744, 0.6324, 0.9652, 1.516", \
-            "0.5339, 0.5661, 0.6426, 0.7998, 1.131, 1.683", \
-            "0.6722, 0.7049, 0.7821, 0.9399, 1.272, 1.822" \
+            "0.2568, 0.289, 0.3657, 0.5233, 0.8576, 1.408", \
+            "0.3008, 0.3331, 0.4101, 0.5684, 0.9012, 1.452", \
+            "0.3935, 0.4257, 0.5023, 0.6595, 0.9924, 1.543", \
+            "0.6221, 0.6541, 0.7305, 0.8876, 1.22, 1.771", \
+            "0.8338, 0.8663, 0.9432, 1.1, 1.433, 1.983" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05639, 0.07772, 0.1469, 0.3337, 0.7716, 1.509", \
-            "0.05647, 0.07784, 0.147, 0.3339, 0.7716, 1.509", \
-            "0.05643, 0.0777, 0.1471, 0.334, 0.7716, 1.509", \
-            "0.05661, 0.0779, 0.147, 0.3326, 0.7706, 1.509", \
-            "0.05921, 0.08013, 0.1486, 0.3342, 0.7703, 1.507" \
+            "0.0564, 0.07773, 0.1469, 0.3337, 0.7716, 1.509", \
+            "0.05669, 0.07801, 0.1473, 0.3339, 0.7716, 1.509", \
+            "0.05617, 0.07762, 0.1473, 0.3345, 0.7717, 1.509", \
+            "0.05684, 0.07799, 0.1471, 0.3333, 0.7709, 1.509", \
+            "0.05992, 0.08047, 0.1483, 0.3336, 0.7705, 1.508" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1956, 0.2455, 0.3219, 0.4981, 0.8887, 1.536", \
-            "0.2519, 0.282, 0.3586, 0.5342, 0.9237, 1.571", \
-            "0.3353, 0.3654, 0.4423, 0.6194, 1.009, 1.656", \
-            "0.4935, 0.5254, 0.6188, 0.7974, 1.186, 1.833", \
-            "0.6386, 0.6972, 0.8144, 1.001, 1.388, 2.034" \
+            "0.2067, 0.2496, 0.326, 0.5024, 0.8936, 1.541", \
+            "0.266, 0.2961, 0.3728, 0.55, 0.9395, 1.587", \
+            "0.3721, 0.4022, 0.4789, 0.6559, 1.045, 1.693", \
+            "0.7584, 0.8221, 0.9477, 1.138, 1.525, 2.171", \
+            "1.142, 1.226, 1.41, 1.651, 2.041, 2.684" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04856, 0.07144, 0.1561, 0.3971, 0.9516, 1.878", \
-            "0.04856, 0.07157, 0.1564, 0.3972, 0.9518, 1.878", \
-            "0.05396, 0.07429, 0.1568, 0.3974, 0.9517, 1.878", \
-            "0.103, 0.1234, 0.1871, 0.4072, 0.9545, 1.878", \
-            "0.1464, 0.1722, 0.2327, 0.426, 0.9606, 1.882" \
+            "0.04856, 0.07141, 0.1561, 0.3969, 0.9517, 1.878", \
+            "0.05156, 0.07357, 0.157, 0.3975, 0.9518, 1.878", \
+            "0.0746, 0.09317, 0.1671, 0.4005, 0.9523, 1.878", \
+            "0.1675, 0.191, 0.244, 0.4287, 0.9592, 1.881", \
+            "0.271, 0.3046, 0.3732, 0.5099, 0.9807, 1.888" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2515, 0.2837, 0.3602, 0.5173, 0.8514, 1.402", \
-            "0.2868, 0.3191, 0.3956, 0.5514, 0.8842, 1.435", \
-            "0.3653, 0.3976, 0.4744, 0.6324, 0.9652, 1.516", \
-            "0.5339, 0.5661, 0.6426, 0.7998, 1.131, 1.683", \
-            "0.6722, 0.7049, 0.8071, 0.98, 1.313, 1.863" \
+            "0.2568, 0.289, 0.3657, 0.5233, 0.8576, 1.408", \
+            "0.3008, 0.3331, 0.4101, 0.5684, 0.9012, 1.452", \
+            "0.3935, 0.4257, 0.5023, 0.6595, 0.9924, 1.543", \
+            "0.7635, 0.8215, 0.937, 1.112, 1.446, 1.996", \
+            "1.11, 1.186, 1.348, 1.565, 1.908, 2.456" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05639, 0.07772, 0.1469, 0.3337, 0.7716, 1.509", \
-            "0.05647, 0.07784, 0.147, 0.3339, 0.7716, 1.509", \
-            "0.05842, 0.07824, 0.1471, 0.334, 0.7716, 1.509", \
-            "0.1065, 0.1252, 0.1797, 0.3498, 0.7767, 1.51", \
-            "0.1491, 0.1717, 0.2236, 0.3728, 0.7864, 1.517" \
+            "0.0564, 0.07773, 0.1469, 0.3337, 0.7716, 1.509", \
+            "0.05679, 0.07801, 0.1473, 0.3339, 0.7716, 1.509", \
+            "0.07503, 0.09337, 0.1567, 0.3377, 0.7718, 1.509", \
+            "0.1607, 0.1814, 0.2283, 0.3737, 0.7853, 1.515", \
+            "0.2557, 0.2841, 0.3389, 0.4509, 0.8137, 1.525" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007277, 0.00868, 0.009053, 0.009358, 0.009498, 0.009548", \
-            "0.008394, 0.008572, 0.008978, 0.009201, 0.009327, 0.009376", \
-            "0.008323, 0.008443, 0.008756, 0.00905, 0.009229, 0.009304", \
-            "0.008875, 0.008773, 0.008868, 0.009116, 0.009349, 0.009486", \
-            "0.01026, 0.009893, 0.00977, 0.009893, 0.0101, 0.01025" \
+            "0.007192, 0.008716, 0.009132, 0.009453, 0.009567, 0.00962", \
+            "0.008404, 0.00856, 0.008951, 0.009308, 0.009451, 0.009507", \
+            "0.008377, 0.008443, 0.008719, 0.009043, 0.009241, 0.009327", \
+            "0.009499, 0.009221, 0.009137, 0.009288, 0.009517, 0.009663", \
+            "0.01179, 0.01112, 0.01072, 0.01065, 0.01078, 0.01094" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007679, 0.01237, 0.01275, 0.01309, 0.01311, 0.01308", \
-            "0.01203, 0.01222, 0.01269, 0.01297, 0.01309, 0.01307", \
-            "0.01203, 0.01214, 0.01252, 0.01287, 0.01304, 0.01304", \
-            "0.01267, 0.01251, 0.01262, 0.01293, 0.01319, 0.01327", \
-            "0.01413, 0.01368, 0.01352, 0.01369, 0.01393, 0.01407" \
+            "0.007294, 0.01242, 0.01278, 0.01309, 0.01301, 0.01308", \
+            "0.01203, 0.01222, 0.01267, 0.01305, 0.01319, 0.01317", \
+            "0.01205, 0.01213, 0.01248, 0.01287, 0.01305, 0.01306", \
+            "0.01275, 0.01254, 0.01268, 0.01305, 0.01332, 0.01341", \
+            "0.01491, 0.01428, 0.01402, 0.01426, 0.01456, 0.01471" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006288, 0.007298, 0.007687, 0.007981, 0.008103, 0.008149", \
-            "0.006987, 0.007172, 0.007587, 0.007814, 0.007933, 0.00798", \
-            "0.006889, 0.007012, 0.007329, 0.007634, 0.007811, 0.007884", \
-            "0.00743, 0.007328, 0.007424, 0.007672, 0.007905, 0.008041", \
-            "0.008814, 0.008448, 0.008325, 0.008449, 0.008652, 0.008805" \
+            "0.006236, 0.007331, 0.007763, 0.008068, 0.008228, 0.008277", \
+            "0.007, 0.007157, 0.007557, 0.007899, 0.008037, 0.008091", \
+            "0.006952, 0.007013, 0.007285, 0.007614, 0.007814, 0.007901", \
+            "0.008173, 0.007858, 0.007749, 0.007893, 0.008121, 0.00827", \
+            "0.01076, 0.01001, 0.009545, 0.009461, 0.009593, 0.009746" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008508, 0.01382, 0.01416, 0.0145, 0.01455, 0.01453", \
-            "0.0134, 0.0136, 0.01407, 0.01437, 0.01451, 0.01449", \
-            "0.01338, 0.0135, 0.01389, 0.01426, 0.01444, 0.01444", \
-            "0.01402, 0.01386, 0.01398, 0.0143, 0.01457, 0.01467", \
-            "0.01547, 0.01502, 0.01487, 0.01505, 0.01531, 0.01546" \
+            "0.008084, 0.01385, 0.01421, 0.01453, 0.0146, 0.01458", \
+            "0.0134, 0.0136, 0.01407, 0.01446, 0.01459, 0.01458", \
+            "0.01339, 0.01347, 0.01385, 0.01425, 0.01445, 0.01447", \
+            "0.01413, 0.01389, 0.01404, 0.01443, 0.01473, 0.01484", \
+            "0.01659, 0.0159, 0.01559, 0.01584, 0.01615, 0.01633" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006466, 0.007095, 0.007536, 0.007823, 0.007864, 0.007895", \
-            "0.006341, 0.00657, 0.006998, 0.007229, 0.00733, 0.007366", \
-            "0.006307, 0.00641, 0.00673, 0.007056, 0.007246, 0.007324", \
-            "0.008396, 0.008151, 0.008177, 0.008407, 0.008638, 0.008776", \
-            "0.01195, 0.01131, 0.01105, 0.01113, 0.01132, 0.01147" \
+            "0.006565, 0.007246, 0.007776, 0.008004, 0.007984, 0.008018", \
+            "0.006405, 0.006561, 0.00699, 0.007384, 0.007524, 0.007573", \
+            "0.006651, 0.006578, 0.006757, 0.007075, 0.007301, 0.007402", \
+            "0.01237, 0.01154, 0.01092, 0.01077, 0.01093, 0.01108", \
+            "0.0218, 0.02028, 0.01891, 0.01833, 0.01821, 0.0183" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01348, 0.01587, 0.01636, 0.01662, 0.0163, 0.01647", \
-            "0.01521, 0.01544, 0.01587, 0.01606, 0.01615, 0.01609", \
-            "0.0153, 0.01538, 0.01573, 0.01608, 0.01624, 0.01619", \
-            "0.01744, 0.01712, 0.01713, 0.01739, 0.01761, 0.01767", \
-            "0.02092, 0.02023, 0.0199, 0.02, 0.02021, 0.02033" \
+            "0.01337, 0.01604, 0.0165, 0.01669, 0.01674, 0.01671", \
+            "0.01523, 0.01544, 0.0159, 0.01623, 0.0163, 0.01625", \
+            "0.01542, 0.01542, 0.01568, 0.01603, 0.01619, 0.01619", \
+            "0.01959, 0.01911, 0.01913, 0.01938, 0.01956, 0.01962", \
+            "0.02895, 0.02781, 0.02681, 0.02668, 0.02677, 0.02684" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.009247, 0.01651, 0.0168, 0.01709, 0.01703, 0.01708", \
-            "0.01616, 0.01636, 0.01667, 0.01681, 0.01696, 0.01707", \
-            "0.01631, 0.01648, 0.01685, 0.01714, 0.01727, 0.01733", \
-            "0.01713, 0.01727, 0.01761, 0.01792, 0.01809, 0.01815", \
-            "0.01854, 0.01863, 0.01893, 0.01925, 0.01941, 0.01952" \
+            "0.008818, 0.01661, 0.01691, 0.01711, 0.01726, 0.01743", \
+            "0.0162, 0.0164, 0.01677, 0.01698, 0.01713, 0.0172", \
+            "0.01629, 0.01647, 0.01683, 0.0171, 0.01723, 0.01731", \
+            "0.01751, 0.01764, 0.01796, 0.01827, 0.01845, 0.01852", \
+            "0.01942, 0.01951, 0.01979, 0.02011, 0.02031, 0.02041" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.004451, 0.01136, 0.01171, 0.01205, 0.01225, 0.01233", \
-            "0.01083, 0.01101, 0.01143, 0.01171, 0.01187, 0.01195", \
-            "0.01072, 0.01088, 0.01131, 0.01166, 0.01181, 0.01188", \
-            "0.01141, 0.01154, 0.01193, 0.01227, 0.01245, 0.01253", \
-            "0.0129, 0.01297, 0.01331, 0.01367, 0.01388, 0.01398" \
+            "0.004048, 0.01149, 0.01188, 0.01217, 0.01238, 0.01246", \
+            "0.01083, 0.01102, 0.01148, 0.01181, 0.01197, 0.01205", \
+            "0.01067, 0.01084, 0.01127, 0.01161, 0.01176, 0.01184", \
+            "0.01164, 0.01173, 0.01208, 0.01243, 0.01263, 0.01272", \
+            "0.01356, 0.01358, 0.01384, 0.01415, 0.01438, 0.01449" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007857, 0.0118, 0.01217, 0.01246, 0.01245, 0.01249", \
-            "0.01125, 0.01147, 0.01184, 0.01202, 0.01214, 0.01222", \
-            "0.01131, 0.01145, 0.01179, 0.0121, 0.01226, 0.01233", \
-            "0.01276, 0.01271, 0.0129, 0.01316, 0.01336, 0.01346", \
-            "0.01524, 0.01497, 0.01499, 0.01519, 0.01537, 0.01549" \
+            "0.007691, 0.01193, 0.01235, 0.01256, 0.01262, 0.01272", \
+            "0.0113, 0.01148, 0.01188, 0.01218, 0.01233, 0.01239", \
+            "0.01147, 0.01152, 0.01179, 0.01209, 0.01227, 0.01236", \
+            "0.01494, 0.01459, 0.01444, 0.01452, 0.01469, 0.0148", \
+            "0.02061, 0.01989, 0.01935, 0.01922, 0.01926, 0.01936" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008963, 0.01362, 0.01404, 0.01434, 0.01428, 0.0144", \
-            "0.01302, 0.01323, 0.01365, 0.01388, 0.01401, 0.01402", \
-            "0.01301, 0.01313, 0.01352, 0.01387, 0.01402, 0.01403", \
-            "0.01442, 0.01433, 0.01453, 0.01483, 0.01503, 0.0151", \
-            "0.01691, 0.0166, 0.01661, 0.01684, 0.01705, 0.01716" \
+            "0.008708, 0.01376, 0.01419, 0.01443, 0.01456, 0.01458", \
+            "0.01303, 0.01323, 0.01369, 0.01402, 0.01414, 0.01415", \
+            "0.01305, 0.01313, 0.01347, 0.01382, 0.01398, 0.01401", \
+            "0.01561, 0.01542, 0.0156, 0.01591, 0.01609, 0.01617", \
+            "0.02125, 0.0207, 0.02032, 0.02042, 0.02057, 0.02067" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002897;
-      rise_capacitance : 0.002931;
-      rise_capacitance_range (0.002621, 0.003234);
-      fall_capacitance : 0.002864;
-      fall_capacitance_range (0.002557, 0.00317);
+      capacitance : 0.002895;
+      rise_capacitance : 0.002928;
+      rise_capacitance_range (0.002617, 0.003233);
+      fall_capacitance : 0.002862;
+      fall_capacitance_range (0.002555, 0.003169);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001307");
+          values ("-0.001306");
         }
         fall_power (scalar) {
-          values ("0.00134");
+          values ("0.001341");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00287;
-      rise_capacitance : 0.002903;
-      rise_capacitance_range (0.002538, 0.003262);
-      fall_capacitance : 0.002836;
-      fall_capacitance_range (0.002474, 0.003198);
+      capacitance : 0.002867;
+      rise_capacitance : 0.0029;
+      rise_capacitance_range (0.002534, 0.003259);
+      fall_capacitance : 0.002835;
+      fall_capacitance_range (0.002472, 0.003197);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001608");
+          values ("-0.001606");
         }
         fall_power (scalar) {
-          values ("0.001629");
+          values ("0.00163");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006139;
-      rise_capacitance : 0.006109;
-      rise_capacitance_range (0.004897, 0.007313);
-      fall_capacitance : 0.006169;
-      fall_capacitance_range (0.005059, 0.007313);
+      capacitance : 0.006126;
+      rise_capacitance : 0.006095;
+      rise_capacitance_range (0.004881, 0.007299);
+      fall_capacitance : 0.006158;
+      fall_capacitance_range (0.005046, 0.007302);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006692");
+          values ("-0.0006802");
         }
         fall_power (scalar) {
-          values ("0.006496");
+          values ("0.006479");
         }
       }
     }

@@ -98,44 +98,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.115, 0.1341, 0.1832, 0.2956, 0.5431, 0.9572", \
-            "0.143, 0.1622, 0.2113, 0.3243, 0.5731, 0.9863", \
-            "0.2174, 0.2378, 0.2879, 0.401, 0.6498, 1.063", \
-            "0.385, 0.4132, 0.474, 0.59, 0.8383, 1.251", \
-            "0.519, 0.5532, 0.6271, 0.7497, 0.9978, 1.41" \
+            "0.1187, 0.1378, 0.1869, 0.3, 0.5493, 0.9632", \
+            "0.1605, 0.1801, 0.2296, 0.3423, 0.5913, 1.004", \
+            "0.2457, 0.2682, 0.3211, 0.4353, 0.685, 1.098", \
+            "0.4513, 0.4844, 0.5562, 0.6788, 0.9273, 1.34", \
+            "0.6416, 0.682, 0.7745, 0.9182, 1.172, 1.585" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03056, 0.04546, 0.1003, 0.2561, 0.615, 1.214", \
-            "0.03059, 0.04562, 0.1005, 0.2564, 0.6152, 1.214", \
-            "0.03549, 0.04972, 0.1024, 0.2567, 0.615, 1.214", \
-            "0.06115, 0.07628, 0.1221, 0.2647, 0.6175, 1.215", \
-            "0.08592, 0.1033, 0.1487, 0.2779, 0.6223, 1.218" \
+            "0.03061, 0.04556, 0.1004, 0.2561, 0.6149, 1.214", \
+            "0.03217, 0.04699, 0.1013, 0.2566, 0.6151, 1.214", \
+            "0.04129, 0.05582, 0.107, 0.2585, 0.6158, 1.215", \
+            "0.07773, 0.09514, 0.1423, 0.2754, 0.621, 1.217", \
+            "0.1148, 0.1353, 0.1895, 0.3112, 0.6365, 1.223" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1414, 0.1622, 0.2098, 0.3055, 0.5043, 0.8344", \
-            "0.1677, 0.188, 0.236, 0.332, 0.5318, 0.8614", \
-            "0.2355, 0.2567, 0.3056, 0.4022, 0.6021, 0.9317", \
-            "0.3857, 0.4131, 0.4722, 0.5753, 0.7766, 1.106", \
-            "0.4993, 0.5317, 0.6018, 0.7135, 0.9172, 1.246" \
+            "0.1439, 0.1648, 0.2125, 0.3086, 0.5092, 0.8389", \
+            "0.1804, 0.201, 0.2494, 0.3458, 0.5454, 0.8751", \
+            "0.2571, 0.2798, 0.3312, 0.4298, 0.6311, 0.9608", \
+            "0.447, 0.4783, 0.5463, 0.6572, 0.861, 1.19", \
+            "0.6098, 0.648, 0.7345, 0.8669, 1.083, 1.416" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03584, 0.04917, 0.09137, 0.2035, 0.4664, 0.9107", \
-            "0.03589, 0.04926, 0.09168, 0.2036, 0.4664, 0.9107", \
-            "0.0399, 0.05275, 0.09352, 0.2044, 0.4667, 0.9108", \
-            "0.06418, 0.07768, 0.1155, 0.2181, 0.4724, 0.9133", \
-            "0.08844, 0.1032, 0.1412, 0.2362, 0.4809, 0.9177" \
+            "0.03589, 0.04923, 0.0914, 0.2035, 0.4665, 0.9108", \
+            "0.03675, 0.05007, 0.09224, 0.2041, 0.4667, 0.9107", \
+            "0.04442, 0.05761, 0.09837, 0.2078, 0.468, 0.9112", \
+            "0.07956, 0.09452, 0.134, 0.232, 0.4791, 0.9161", \
+            "0.1169, 0.1344, 0.1797, 0.274, 0.5052, 0.9291" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1126, 0.1315, 0.1804, 0.2928, 0.5402, 0.9543", \
-            "0.1416, 0.1606, 0.2095, 0.3224, 0.5712, 0.9844", \
-            "0.217, 0.2373, 0.2873, 0.4004, 0.6491, 1.062", \
-            "0.3851, 0.4133, 0.4741, 0.5901, 0.8384, 1.251", \
-            "0.5191, 0.5533, 0.6272, 0.7499, 0.998, 1.41" \
+            "0.1166, 0.1356, 0.1845, 0.2974, 0.5467, 0.9605", \
+            "0.1602, 0.1796, 0.2292, 0.3418, 0.5912, 1.004", \
+            "0.2501, 0.273, 0.3265, 0.441, 0.6907, 1.104", \
+            "0.4693, 0.5039, 0.5796, 0.7055, 0.9545, 1.367", \
+            "0.6788, 0.7213, 0.8203, 0.9736, 1.233, 1.646" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03014, 0.04506, 0.1, 0.2561, 0.615, 1.214", \
-            "0.0302, 0.04517, 0.1003, 0.2563, 0.6151, 1.214", \
-            "0.03528, 0.04949, 0.1023, 0.2567, 0.615, 1.214", \
-            "0.06116, 0.0763, 0.1221, 0.2647, 0.6177, 1.216", \
-            "0.08599, 0.1033, 0.1488, 0.2779, 0.6224, 1.218" \
+            "0.03022, 0.04517, 0.1001, 0.2561, 0.6149, 1.214", \
+            "0.0321, 0.04689, 0.1011, 0.2566, 0.615, 1.214", \
+            "0.04237, 0.05695, 0.1079, 0.2589, 0.616, 1.215", \
+            "0.08233, 0.1007, 0.1493, 0.2802, 0.6222, 1.217", \
+            "0.1233, 0.1452, 0.2037, 0.326, 0.6436, 1.226" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1447, 0.1656, 0.2133, 0.309, 0.5078, 0.838", \
-            "0.1701, 0.1905, 0.2386, 0.3346, 0.5345, 0.864", \
-            "0.237, 0.2583, 0.3074, 0.404, 0.6039, 0.9335", \
-            "0.3866, 0.414, 0.4731, 0.5763, 0.7778, 1.108", \
-            "0.5, 0.5324, 0.6025, 0.7142, 0.918, 1.247" \
+            "0.1472, 0.1681, 0.2159, 0.3121, 0.5127, 0.8424", \
+            "0.1828, 0.2035, 0.2521, 0.3487, 0.5484, 0.8781", \
+            "0.2615, 0.2844, 0.3364, 0.4356, 0.6368, 0.9664", \
+            "0.4648, 0.4974, 0.5684, 0.6826, 0.888, 1.217", \
+            "0.646, 0.6861, 0.7784, 0.9194, 1.143, 1.477" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03593, 0.04929, 0.09149, 0.2036, 0.4665, 0.9108", \
-            "0.03594, 0.04938, 0.09172, 0.2039, 0.4665, 0.9107", \
-            "0.03996, 0.05294, 0.0938, 0.2046, 0.4666, 0.9108", \
-            "0.06415, 0.07763, 0.1157, 0.2183, 0.4727, 0.9136", \
-            "0.08838, 0.1032, 0.1413, 0.2363, 0.4811, 0.918" \
+            "0.036, 0.04934, 0.09157, 0.2036, 0.4665, 0.9107", \
+            "0.03695, 0.05031, 0.09254, 0.2045, 0.4668, 0.9109", \
+            "0.04524, 0.05858, 0.0994, 0.2085, 0.4683, 0.9112", \
+            "0.08381, 0.0995, 0.1401, 0.2374, 0.4816, 0.9173", \
+            "0.1255, 0.1441, 0.1928, 0.2886, 0.5158, 0.9345" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0923, 0.1114, 0.1604, 0.2729, 0.5206, 0.9344", \
-            "0.1219, 0.1409, 0.1898, 0.3027, 0.5509, 0.964", \
-            "0.1966, 0.2184, 0.2694, 0.3823, 0.6309, 1.044", \
-            "0.3401, 0.3726, 0.4399, 0.556, 0.8035, 1.216", \
-            "0.4487, 0.4875, 0.5722, 0.6997, 0.946, 1.358" \
+            "0.09832, 0.1174, 0.1665, 0.2792, 0.528, 0.9412", \
+            "0.1511, 0.1712, 0.2212, 0.334, 0.5832, 0.9963", \
+            "0.2728, 0.2996, 0.3561, 0.4697, 0.7181, 1.131", \
+            "0.5945, 0.6382, 0.7348, 0.8715, 1.118, 1.529", \
+            "0.8589, 0.9129, 1.05, 1.248, 1.518, 1.928" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02989, 0.04477, 0.09991, 0.2561, 0.6149, 1.214", \
-            "0.02988, 0.04485, 0.1002, 0.2563, 0.6151, 1.214", \
-            "0.04184, 0.05452, 0.1043, 0.2568, 0.6151, 1.214", \
-            "0.07879, 0.09439, 0.135, 0.2679, 0.619, 1.216", \
-            "0.1109, 0.1294, 0.174, 0.2887, 0.6246, 1.219" \
+            "0.03014, 0.04504, 0.1, 0.2561, 0.6149, 1.214", \
+            "0.03537, 0.0492, 0.1022, 0.2568, 0.6152, 1.214", \
+            "0.0582, 0.07092, 0.1144, 0.2605, 0.6161, 1.215", \
+            "0.1369, 0.1556, 0.1975, 0.3005, 0.6255, 1.218", \
+            "0.2259, 0.2503, 0.3155, 0.41, 0.6712, 1.231" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1132, 0.1336, 0.1813, 0.2767, 0.4753, 0.8053", \
-            "0.1411, 0.1612, 0.2086, 0.304, 0.5035, 0.8325", \
-            "0.2148, 0.2368, 0.2865, 0.3827, 0.5822, 0.9113", \
-            "0.3528, 0.3837, 0.4478, 0.5512, 0.7516, 1.082", \
-            "0.4537, 0.4904, 0.5694, 0.6848, 0.8866, 1.215" \
+            "0.1173, 0.1378, 0.1856, 0.2812, 0.481, 0.8105", \
+            "0.1632, 0.1839, 0.2322, 0.3284, 0.5277, 0.8569", \
+            "0.2823, 0.3078, 0.3618, 0.4608, 0.6602, 0.9892", \
+            "0.6029, 0.643, 0.7291, 0.8507, 1.054, 1.383", \
+            "0.8086, 0.8585, 0.9775, 1.145, 1.374, 1.705" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03498, 0.04838, 0.09094, 0.2033, 0.4665, 0.9108", \
-            "0.03479, 0.0482, 0.09085, 0.2033, 0.4661, 0.9104", \
-            "0.04475, 0.05667, 0.09558, 0.2046, 0.4663, 0.9105", \
-            "0.08128, 0.0948, 0.1281, 0.2229, 0.4748, 0.9146", \
-            "0.1126, 0.1285, 0.1647, 0.2477, 0.4838, 0.9195" \
+            "0.03514, 0.04852, 0.09108, 0.2034, 0.4663, 0.9107", \
+            "0.03806, 0.05101, 0.09263, 0.2043, 0.4666, 0.9107", \
+            "0.0585, 0.06997, 0.1056, 0.2108, 0.4688, 0.9112", \
+            "0.1281, 0.1439, 0.1778, 0.2545, 0.4854, 0.9186", \
+            "0.2088, 0.2289, 0.2758, 0.3461, 0.5351, 0.9379" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1355, 0.1555, 0.2044, 0.3169, 0.5644, 0.9795", \
-            "0.1698, 0.1889, 0.238, 0.3504, 0.5992, 1.012", \
-            "0.2288, 0.2479, 0.2968, 0.4101, 0.6591, 1.072", \
-            "0.3328, 0.3524, 0.4018, 0.5148, 0.7634, 1.176", \
-            "0.4061, 0.427, 0.4774, 0.5909, 0.8399, 1.253" \
+            "0.1394, 0.159, 0.2079, 0.3207, 0.5701, 0.9844", \
+            "0.1811, 0.2003, 0.2495, 0.3624, 0.6118, 1.025", \
+            "0.2625, 0.2815, 0.3305, 0.4435, 0.6918, 1.105", \
+            "0.3989, 0.4183, 0.4675, 0.5799, 0.828, 1.241", \
+            "0.4824, 0.5026, 0.5523, 0.665, 0.913, 1.326" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03055, 0.0455, 0.1004, 0.2562, 0.6149, 1.214", \
-            "0.03064, 0.04558, 0.1006, 0.2562, 0.6152, 1.214", \
-            "0.03043, 0.04537, 0.1004, 0.2565, 0.615, 1.214", \
-            "0.03271, 0.04726, 0.1013, 0.2563, 0.6145, 1.214", \
-            "0.03725, 0.0512, 0.1034, 0.2574, 0.6151, 1.214" \
+            "0.03059, 0.04551, 0.1004, 0.2561, 0.6149, 1.214", \
+            "0.03081, 0.04576, 0.1006, 0.2563, 0.6151, 1.214", \
+            "0.0307, 0.04564, 0.1006, 0.2563, 0.6152, 1.214", \
+            "0.03283, 0.04719, 0.1012, 0.256, 0.6146, 1.214", \
+            "0.03584, 0.04965, 0.1023, 0.2565, 0.6148, 1.214" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1623, 0.1827, 0.2305, 0.326, 0.524, 0.8556", \
-            "0.194, 0.2144, 0.2624, 0.3578, 0.5578, 0.8871", \
-            "0.2504, 0.2706, 0.3184, 0.4146, 0.6145, 0.9438", \
-            "0.3668, 0.3872, 0.4351, 0.5312, 0.7305, 1.059", \
-            "0.4621, 0.4831, 0.5318, 0.6285, 0.8288, 1.158" \
+            "0.1666, 0.187, 0.2349, 0.3309, 0.5314, 0.8637", \
+            "0.2034, 0.2239, 0.2719, 0.3684, 0.5685, 0.8978", \
+            "0.2751, 0.2953, 0.343, 0.4388, 0.6385, 0.9679", \
+            "0.4458, 0.4661, 0.5138, 0.6094, 0.8083, 1.137", \
+            "0.5957, 0.6165, 0.6647, 0.7605, 0.9597, 1.289" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03593, 0.04929, 0.09155, 0.2036, 0.4663, 0.9107", \
-            "0.03597, 0.04935, 0.0918, 0.204, 0.4665, 0.9109", \
-            "0.03536, 0.04879, 0.09151, 0.2041, 0.4667, 0.9109", \
-            "0.03648, 0.04984, 0.09201, 0.2033, 0.4654, 0.9098", \
-            "0.0396, 0.05255, 0.09381, 0.205, 0.4671, 0.9102" \
+            "0.03597, 0.04935, 0.09159, 0.2036, 0.4665, 0.9108", \
+            "0.0361, 0.0495, 0.09182, 0.2041, 0.4665, 0.9108", \
+            "0.03552, 0.04895, 0.0915, 0.2038, 0.4667, 0.9108", \
+            "0.03673, 0.04997, 0.09186, 0.2034, 0.466, 0.9102", \
+            "0.03961, 0.05228, 0.09333, 0.2042, 0.4661, 0.9099" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1355, 0.1555, 0.2044, 0.3169, 0.5644, 0.9795", \
-            "0.1698, 0.1889, 0.238, 0.3504, 0.5992, 1.012", \
-            "0.2288, 0.2479, 0.2968, 0.4101, 0.6591, 1.072", \
-            "0.3401, 0.3726, 0.4399, 0.556, 0.8035, 1.216", \
-            "0.4487, 0.4875, 0.5722, 0.6997, 0.946, 1.358" \
+            "0.1394, 0.159, 0.2079, 0.3207, 0.5701, 0.9844", \
+            "0.1811, 0.2003, 0.2495, 0.3624, 0.6118, 1.025", \
+            "0.2728, 0.2996, 0.3561, 0.4697, 0.7181, 1.131", \
+            "0.5945, 0.6382, 0.7348, 0.8715, 1.118, 1.529", \
+            "0.8589, 0.9129, 1.05, 1.248, 1.518, 1.928" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03055, 0.0455, 0.1004, 0.2562, 0.6149, 1.214", \
-            "0.03064, 0.04558, 0.1006, 0.2563, 0.6152, 1.214", \
-            "0.04184, 0.05452, 0.1043, 0.2568, 0.6151, 1.214", \
-            "0.07879, 0.09439, 0.135, 0.2679, 0.619, 1.216", \
-            "0.1109, 0.1294, 0.174, 0.2887, 0.6246, 1.219" \
+            "0.03059, 0.04551, 0.1004, 0.2561, 0.6149, 1.214", \
+            "0.03537, 0.0492, 0.1022, 0.2568, 0.6152, 1.214", \
+            "0.0582, 0.07092, 0.1144, 0.2605, 0.6161, 1.215", \
+            "0.1369, 0.1556, 0.1975, 0.3005, 0.6255, 1.218", \
+            "0.2259, 0.2503, 0.3155, 0.41, 0.6712, 1.231" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1623, 0.1827, 0.2305, 0.326, 0.524, 0.8556", \
-            "0.194, 0.2144, 0.2624, 0.3578, 0.5578, 0.8871", \
-            "0.2504, 0.2706, 0.3184, 0.4146, 0.6145, 0.9438", \
-            "0.3668, 0.3872, 0.4478, 0.5512, 0.7516, 1.082", \
-            "0.4621, 0.4904, 0.5694, 0.6848, 0.8866, 1.215" \
+            "0.1666, 0.187, 0.2349, 0.3309, 0.5314, 0.8637", \
+            "0.2034, 0.2239, 0.2719, 0.3684, 0.5685, 0.8978", \
+            "0.2823, 0.3078, 0.3618, 0.4608, 0.6602, 0.9892", \
+            "0.6029, 0.643, 0.7291, 0.8507, 1.054, 1.383", \
+            "0.8086, 0.8585, 0.9775, 1.145, 1.374, 1.705" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03593, 0.04929, 0.09155, 0.2036, 0.4665, 0.9108", \
-            "0.03597, 0.04935, 0.0918, 0.204, 0.4665, 0.9109", \
-            "0.04475, 0.05667, 0.09558, 0.2046, 0.4667, 0.9109", \
-            "0.08128, 0.0948, 0.1281, 0.2229, 0.4748, 0.9146", \
-            "0.1126, 0.1285, 0.1647, 0.2477, 0.4838, 0.9195" \
+            "0.03597, 0.04935, 0.09159, 0.2036, 0.4665, 0.9108", \
+            "0.03806, 0.05101, 0.09263, 0.2043, 0.4666, 0.9108", \
+            "0.0585, 0.06997, 0.1056, 0.2108, 0.4688, 0.9112", \
+            "0.1281, 0.1439, 0.1778, 0.2545, 0.4854, 0.9186", \
+            "0.2088, 0.2289, 0.2758, 0.3461, 0.5351, 0.9379" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01069, 0.01092, 0.01139, 0.01179, 0.01196, 0.01211", \
-            "0.01059, 0.01076, 0.01123, 0.01164, 0.01157, 0.01164", \
-            "0.01068, 0.0107, 0.01099, 0.01143, 0.0117, 0.01182", \
-            "0.0129, 0.0124, 0.01223, 0.0124, 0.01267, 0.01286", \
-            "0.01693, 0.01584, 0.0152, 0.01509, 0.01524, 0.01542" \
+            "0.01071, 0.01095, 0.01145, 0.01188, 0.01199, 0.01212", \
+            "0.01062, 0.01074, 0.01117, 0.01162, 0.01196, 0.01204", \
+            "0.0109, 0.01081, 0.01101, 0.0114, 0.01174, 0.01188", \
+            "0.01484, 0.01395, 0.0134, 0.01332, 0.01352, 0.0137", \
+            "0.02155, 0.01987, 0.01854, 0.01803, 0.01795, 0.01807" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01485, 0.01571, 0.0162, 0.01658, 0.01664, 0.01654", \
-            "0.01539, 0.01552, 0.01605, 0.01649, 0.01663, 0.01651", \
-            "0.01557, 0.01552, 0.01588, 0.01635, 0.01657, 0.01655", \
-            "0.01802, 0.01737, 0.01718, 0.01744, 0.01775, 0.01787", \
-            "0.02215, 0.02091, 0.02018, 0.02015, 0.02038, 0.02056" \
+            "0.0148, 0.01575, 0.01623, 0.0167, 0.01661, 0.01657", \
+            "0.0154, 0.01551, 0.01602, 0.01648, 0.01668, 0.0166", \
+            "0.01567, 0.01556, 0.01587, 0.01634, 0.01661, 0.01659", \
+            "0.0189, 0.01801, 0.01777, 0.01817, 0.01853, 0.01865", \
+            "0.02559, 0.02395, 0.02269, 0.02265, 0.02302, 0.02324" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008866, 0.009098, 0.009593, 0.00998, 0.01014, 0.01026", \
-            "0.008724, 0.008903, 0.009377, 0.009794, 0.00969, 0.009754", \
-            "0.008787, 0.00881, 0.009108, 0.009538, 0.009823, 0.009943", \
-            "0.01101, 0.01051, 0.01034, 0.0105, 0.01078, 0.01096", \
-            "0.01504, 0.01395, 0.01331, 0.0132, 0.01335, 0.01352" \
+            "0.008894, 0.009132, 0.009652, 0.01005, 0.01019, 0.01029", \
+            "0.008765, 0.008889, 0.009321, 0.009756, 0.0101, 0.01018", \
+            "0.009053, 0.008943, 0.009126, 0.009521, 0.009826, 0.009965", \
+            "0.01343, 0.01245, 0.01183, 0.01173, 0.01192, 0.01211", \
+            "0.02103, 0.01925, 0.01772, 0.01712, 0.01703, 0.01715" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0165, 0.01757, 0.01804, 0.01844, 0.01846, 0.01847", \
-            "0.01718, 0.01731, 0.01786, 0.01831, 0.01839, 0.01831", \
-            "0.01734, 0.01729, 0.01766, 0.01815, 0.01838, 0.01837", \
-            "0.01977, 0.01912, 0.01895, 0.01922, 0.01955, 0.01968", \
-            "0.02389, 0.02266, 0.02194, 0.02193, 0.02217, 0.02236" \
+            "0.01644, 0.01762, 0.01807, 0.01854, 0.01852, 0.01849", \
+            "0.01719, 0.0173, 0.01782, 0.01829, 0.01853, 0.01846", \
+            "0.01743, 0.01731, 0.01764, 0.01813, 0.01841, 0.0184", \
+            "0.02098, 0.02004, 0.01975, 0.02017, 0.02056, 0.02071", \
+            "0.02862, 0.0269, 0.02546, 0.02535, 0.02573, 0.02598" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008267, 0.008581, 0.009159, 0.009514, 0.009629, 0.009849", \
-            "0.007723, 0.007938, 0.008456, 0.008863, 0.008841, 0.008893", \
-            "0.008469, 0.008403, 0.008654, 0.009045, 0.009366, 0.009496", \
-            "0.01453, 0.01366, 0.0133, 0.01342, 0.01366, 0.01384", \
-            "0.02361, 0.02201, 0.02097, 0.02075, 0.02086, 0.02102" \
+            "0.008401, 0.008695, 0.009302, 0.009719, 0.009493, 0.009602", \
+            "0.007909, 0.007962, 0.008376, 0.008849, 0.009359, 0.009449", \
+            "0.00996, 0.009497, 0.009367, 0.009658, 0.009988, 0.01015", \
+            "0.02648, 0.02458, 0.02282, 0.02199, 0.02185, 0.02196", \
+            "0.05093, 0.04801, 0.0441, 0.04214, 0.04127, 0.04106" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01936, 0.01992, 0.02052, 0.02078, 0.02051, 0.02053", \
-            "0.01923, 0.01943, 0.02, 0.02042, 0.02024, 0.02017", \
-            "0.02017, 0.02003, 0.02032, 0.02077, 0.02094, 0.02088", \
-            "0.02646, 0.02545, 0.02503, 0.02522, 0.02548, 0.02558", \
-            "0.03554, 0.03388, 0.03269, 0.03253, 0.0327, 0.03285" \
+            "0.01943, 0.02006, 0.02065, 0.02102, 0.02079, 0.02051", \
+            "0.01929, 0.01939, 0.01989, 0.02039, 0.02067, 0.02056", \
+            "0.02095, 0.02062, 0.02072, 0.02109, 0.02135, 0.02133", \
+            "0.03489, 0.03349, 0.03262, 0.03293, 0.03311, 0.03315", \
+            "0.05921, 0.0569, 0.05376, 0.05261, 0.05252, 0.05249" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01958, 0.02079, 0.02118, 0.02147, 0.02133, 0.02183", \
-            "0.02053, 0.02072, 0.02117, 0.0215, 0.02162, 0.02172", \
-            "0.021, 0.02117, 0.02163, 0.02205, 0.02216, 0.02226", \
-            "0.02357, 0.02367, 0.02405, 0.02447, 0.02473, 0.02482", \
-            "0.0275, 0.02751, 0.02782, 0.02825, 0.0285, 0.02863" \
+            "0.01969, 0.0209, 0.02129, 0.02168, 0.0218, 0.02191", \
+            "0.02054, 0.02072, 0.02118, 0.02149, 0.02168, 0.02178", \
+            "0.0211, 0.02126, 0.0217, 0.0221, 0.02223, 0.02232", \
+            "0.02477, 0.02486, 0.02524, 0.02566, 0.0259, 0.02597", \
+            "0.02942, 0.02942, 0.02972, 0.03014, 0.03049, 0.03063" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01282, 0.01423, 0.01464, 0.01508, 0.01514, 0.01542", \
-            "0.01363, 0.01377, 0.01428, 0.01464, 0.01482, 0.01492", \
-            "0.01375, 0.01387, 0.0144, 0.01484, 0.01497, 0.01506", \
-            "0.0161, 0.01616, 0.01661, 0.01707, 0.01734, 0.01744", \
-            "0.02028, 0.02023, 0.02055, 0.021, 0.02132, 0.02147" \
+            "0.0128, 0.01431, 0.01477, 0.01522, 0.01542, 0.01555", \
+            "0.01362, 0.01376, 0.0143, 0.01472, 0.01508, 0.01516", \
+            "0.01374, 0.01386, 0.01438, 0.01482, 0.01503, 0.01512", \
+            "0.01697, 0.01696, 0.01731, 0.01773, 0.018, 0.01812", \
+            "0.02164, 0.02153, 0.02174, 0.02209, 0.02234, 0.02249" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01393, 0.01469, 0.01517, 0.01549, 0.01548, 0.01584", \
-            "0.01413, 0.01433, 0.01481, 0.01518, 0.01523, 0.01531", \
-            "0.01474, 0.01479, 0.01514, 0.01555, 0.01576, 0.01588", \
-            "0.01905, 0.01867, 0.01868, 0.01894, 0.0192, 0.01933", \
-            "0.02555, 0.02476, 0.02439, 0.0245, 0.02468, 0.02482" \
+            "0.01404, 0.0148, 0.0153, 0.0157, 0.01565, 0.01575", \
+            "0.01422, 0.01434, 0.01478, 0.01517, 0.01552, 0.01561", \
+            "0.01553, 0.01538, 0.01553, 0.01588, 0.01611, 0.01623", \
+            "0.02563, 0.02472, 0.02403, 0.02382, 0.02388, 0.02397", \
+            "0.04017, 0.03872, 0.03691, 0.03614, 0.03588, 0.03584" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01609, 0.01707, 0.01758, 0.01793, 0.01783, 0.01798", \
-            "0.01643, 0.0166, 0.01714, 0.01753, 0.01753, 0.01754", \
-            "0.01696, 0.01695, 0.01736, 0.01781, 0.01795, 0.01797", \
-            "0.02128, 0.0208, 0.02082, 0.02114, 0.02141, 0.02151", \
-            "0.02791, 0.02705, 0.02662, 0.02677, 0.02701, 0.02716" \
+            "0.01612, 0.01719, 0.01771, 0.01812, 0.0181, 0.01803", \
+            "0.01646, 0.01657, 0.0171, 0.01755, 0.01787, 0.01786", \
+            "0.01735, 0.01724, 0.01755, 0.01796, 0.01819, 0.01822", \
+            "0.02593, 0.02522, 0.02496, 0.02533, 0.02556, 0.02564", \
+            "0.04043, 0.03921, 0.03775, 0.03735, 0.03743, 0.03749" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003047;
-      rise_capacitance : 0.00308;
-      rise_capacitance_range (0.002757, 0.003397);
-      fall_capacitance : 0.003013;
-      fall_capacitance_range (0.002691, 0.003334);
+      capacitance : 0.003043;
+      rise_capacitance : 0.003076;
+      rise_capacitance_range (0.002758, 0.003388);
+      fall_capacitance : 0.003011;
+      fall_capacitance_range (0.00269, 0.003331);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00172");
+          values ("-0.001718");
         }
         fall_power (scalar) {
-          values ("0.001745");
+          values ("0.001747");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003019;
-      rise_capacitance : 0.003053;
-      rise_capacitance_range (0.002674, 0.003425);
-      fall_capacitance : 0.002985;
-      fall_capacitance_range (0.002608, 0.003362);
+      capacitance : 0.003016;
+      rise_capacitance : 0.003049;
+      rise_capacitance_range (0.002675, 0.003418);
+      fall_capacitance : 0.002983;
+      fall_capacitance_range (0.002607, 0.003359);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002096");
+          values ("-0.002094");
         }
         fall_power (scalar) {
-          values ("0.002112");
+          values ("0.002114");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006373;
-      rise_capacitance : 0.006342;
-      rise_capacitance_range (0.00505, 0.007624);
-      fall_capacitance : 0.006405;
-      fall_capacitance_range (0.005225, 0.007624);
+      capacitance : 0.006382;
+      rise_capacitance : 0.006357;
+      rise_capacitance_range (0.005063, 0.007642);
+      fall_capacitance : 0.006408;
+      fall_capacitance_range (0.005232, 0.007629);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001024");
+          values ("-0.0009986");
         }
         fall_power (scalar) {
-          values ("0.008207");
+          values ("0.008223");
         }
       }
     }

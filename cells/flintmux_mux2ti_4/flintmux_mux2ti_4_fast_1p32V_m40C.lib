@@ -98,44 +98,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1089, 0.1245, 0.1622, 0.2378, 0.3967, 0.6592", \
-            "0.1333, 0.149, 0.1867, 0.2626, 0.4216, 0.6841", \
-            "0.1979, 0.2145, 0.2536, 0.3299, 0.4889, 0.7512", \
-            "0.3439, 0.364, 0.4125, 0.4952, 0.6546, 0.916", \
-            "0.4646, 0.4868, 0.5438, 0.6364, 0.7988, 1.06" \
+            "0.112, 0.1277, 0.1655, 0.2415, 0.4007, 0.6647", \
+            "0.1473, 0.1632, 0.2013, 0.2772, 0.4368, 0.6991", \
+            "0.2183, 0.2359, 0.2775, 0.3554, 0.5144, 0.7765", \
+            "0.4062, 0.4285, 0.4844, 0.5763, 0.7393, 1.001", \
+            "0.5794, 0.6045, 0.6724, 0.7853, 0.9626, 1.23" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03126, 0.04223, 0.07735, 0.1734, 0.4006, 0.7841", \
-            "0.03127, 0.04235, 0.07762, 0.1737, 0.4008, 0.7841", \
-            "0.03719, 0.04767, 0.08123, 0.1751, 0.4009, 0.7843", \
-            "0.06433, 0.07453, 0.1065, 0.1901, 0.4066, 0.7863", \
-            "0.09182, 0.1016, 0.1356, 0.2125, 0.4177, 0.7916" \
+            "0.03133, 0.04232, 0.07743, 0.1735, 0.4006, 0.7842", \
+            "0.03291, 0.04382, 0.07873, 0.1742, 0.401, 0.7842", \
+            "0.04268, 0.05342, 0.08672, 0.1782, 0.4023, 0.7847", \
+            "0.08076, 0.09185, 0.1269, 0.2074, 0.4153, 0.7895", \
+            "0.1211, 0.1325, 0.1725, 0.2543, 0.4474, 0.8078" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1319, 0.1483, 0.1863, 0.2562, 0.3916, 0.6128", \
-            "0.1543, 0.1703, 0.2084, 0.2787, 0.415, 0.6355", \
-            "0.2135, 0.23, 0.2691, 0.3399, 0.4763, 0.6968", \
-            "0.3444, 0.3637, 0.4106, 0.4889, 0.6282, 0.8484", \
-            "0.4454, 0.4666, 0.5203, 0.6077, 0.7523, 0.9738" \
+            "0.1344, 0.1509, 0.1888, 0.259, 0.3957, 0.6175", \
+            "0.1649, 0.1811, 0.2195, 0.2902, 0.4272, 0.6477", \
+            "0.2322, 0.2495, 0.2906, 0.3634, 0.5006, 0.7209", \
+            "0.4022, 0.4236, 0.4766, 0.5633, 0.708, 0.9294", \
+            "0.5488, 0.573, 0.637, 0.7428, 0.9049, 1.136" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03721, 0.04708, 0.07717, 0.1525, 0.3289, 0.6317", \
-            "0.03728, 0.04708, 0.07729, 0.1528, 0.3294, 0.6317", \
-            "0.04234, 0.05174, 0.08068, 0.1542, 0.3298, 0.6317", \
-            "0.06838, 0.07717, 0.1052, 0.1728, 0.3395, 0.6359", \
-            "0.09481, 0.1032, 0.1319, 0.1958, 0.3544, 0.644" \
+            "0.03728, 0.04712, 0.07723, 0.1526, 0.329, 0.6317", \
+            "0.0383, 0.0481, 0.07822, 0.1534, 0.3296, 0.6317", \
+            "0.04708, 0.05661, 0.08586, 0.1586, 0.3321, 0.6326", \
+            "0.08417, 0.09372, 0.1238, 0.1905, 0.3509, 0.6414", \
+            "0.1243, 0.1343, 0.168, 0.2372, 0.3901, 0.6685" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1075, 0.1231, 0.1606, 0.2361, 0.3949, 0.6576", \
-            "0.1326, 0.1482, 0.1858, 0.2616, 0.4206, 0.6831", \
-            "0.1978, 0.2142, 0.2532, 0.3295, 0.4886, 0.7508", \
-            "0.3439, 0.364, 0.4125, 0.4951, 0.6546, 0.9161", \
-            "0.4647, 0.4869, 0.5438, 0.6364, 0.7988, 1.06" \
+            "0.1109, 0.1265, 0.1641, 0.2401, 0.3992, 0.6631", \
+            "0.1474, 0.1634, 0.2015, 0.2772, 0.4366, 0.699", \
+            "0.2217, 0.2395, 0.2816, 0.3598, 0.5189, 0.7811", \
+            "0.4221, 0.4451, 0.5032, 0.5986, 0.7633, 1.025", \
+            "0.6119, 0.6381, 0.7095, 0.8295, 1.014, 1.284" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03108, 0.04201, 0.07714, 0.1734, 0.4006, 0.7841", \
-            "0.03111, 0.04212, 0.07739, 0.1736, 0.4008, 0.7841", \
-            "0.03709, 0.04759, 0.08112, 0.175, 0.4009, 0.7843", \
-            "0.06436, 0.07454, 0.1065, 0.19, 0.4067, 0.7864", \
-            "0.09192, 0.1017, 0.1356, 0.2125, 0.4177, 0.7917" \
+            "0.03119, 0.04212, 0.07722, 0.1734, 0.4005, 0.7842", \
+            "0.03297, 0.04386, 0.0787, 0.1742, 0.401, 0.7842", \
+            "0.04356, 0.05436, 0.08773, 0.1791, 0.4025, 0.7848", \
+            "0.08469, 0.09628, 0.1326, 0.2134, 0.4183, 0.7907", \
+            "0.1284, 0.1407, 0.1834, 0.2687, 0.4591, 0.8143" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1341, 0.1506, 0.1886, 0.2585, 0.3946, 0.6152", \
-            "0.1558, 0.1719, 0.2101, 0.2804, 0.4167, 0.6371", \
-            "0.2144, 0.231, 0.2702, 0.341, 0.4775, 0.6979", \
-            "0.3449, 0.3643, 0.4112, 0.4895, 0.6288, 0.8491", \
-            "0.4458, 0.467, 0.5207, 0.6082, 0.7527, 0.9743" \
+            "0.1366, 0.1531, 0.1911, 0.2614, 0.398, 0.6199", \
+            "0.1666, 0.1828, 0.2214, 0.2922, 0.4293, 0.6499", \
+            "0.236, 0.2535, 0.295, 0.3682, 0.5055, 0.7259", \
+            "0.4179, 0.4398, 0.4948, 0.5844, 0.7316, 0.9537", \
+            "0.58, 0.6052, 0.6725, 0.7847, 0.9541, 1.189" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03726, 0.04713, 0.07726, 0.1526, 0.329, 0.6317", \
-            "0.03732, 0.04722, 0.07742, 0.1528, 0.3294, 0.6317", \
-            "0.0424, 0.05179, 0.08071, 0.1543, 0.3299, 0.6318", \
-            "0.06837, 0.07719, 0.1053, 0.1727, 0.3396, 0.6361", \
-            "0.09481, 0.1031, 0.132, 0.1959, 0.3545, 0.6441" \
+            "0.03734, 0.0472, 0.07734, 0.1527, 0.329, 0.6317", \
+            "0.03845, 0.04829, 0.07847, 0.1535, 0.3297, 0.6317", \
+            "0.04783, 0.05741, 0.08673, 0.1592, 0.3325, 0.6327", \
+            "0.08794, 0.09789, 0.1289, 0.196, 0.3551, 0.6434", \
+            "0.1317, 0.1426, 0.1784, 0.2505, 0.403, 0.6775" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09345, 0.109, 0.1466, 0.2223, 0.3809, 0.6434", \
-            "0.1216, 0.1372, 0.1747, 0.2505, 0.4093, 0.6716", \
-            "0.1943, 0.2114, 0.2511, 0.3272, 0.4859, 0.7481", \
-            "0.3385, 0.36, 0.413, 0.4976, 0.6556, 0.9165", \
-            "0.4516, 0.4753, 0.5382, 0.6379, 0.7996, 1.06" \
+            "0.09946, 0.1151, 0.1528, 0.2287, 0.3876, 0.6502", \
+            "0.1513, 0.1675, 0.2059, 0.2819, 0.4412, 0.7035", \
+            "0.273, 0.2919, 0.3359, 0.4141, 0.5718, 0.8338", \
+            "0.5917, 0.6168, 0.6826, 0.7859, 0.9498, 1.21", \
+            "0.857, 0.8863, 0.9709, 1.114, 1.312, 1.579" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03107, 0.04199, 0.07707, 0.1733, 0.4006, 0.7842", \
-            "0.03114, 0.04205, 0.07721, 0.1734, 0.4007, 0.7843", \
-            "0.04288, 0.05256, 0.08381, 0.1757, 0.401, 0.7843", \
-            "0.0815, 0.09137, 0.1218, 0.197, 0.4081, 0.7869", \
-            "0.1178, 0.1274, 0.1612, 0.2304, 0.4231, 0.7931" \
+            "0.03124, 0.0422, 0.07729, 0.1734, 0.4006, 0.7843", \
+            "0.03505, 0.04563, 0.07978, 0.1746, 0.4011, 0.7841", \
+            "0.05321, 0.06345, 0.09415, 0.181, 0.403, 0.7848", \
+            "0.1201, 0.1308, 0.1655, 0.2345, 0.424, 0.7915", \
+            "0.2115, 0.2229, 0.264, 0.3405, 0.4963, 0.8257" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1136, 0.1298, 0.1679, 0.2379, 0.3736, 0.5942", \
-            "0.1393, 0.1553, 0.1933, 0.2635, 0.3993, 0.6197", \
-            "0.2106, 0.2273, 0.2668, 0.3375, 0.4737, 0.6939", \
-            "0.3487, 0.3692, 0.4195, 0.4993, 0.6373, 0.857", \
-            "0.4521, 0.4746, 0.5334, 0.6264, 0.7703, 0.9897" \
+            "0.1182, 0.1343, 0.1725, 0.2427, 0.3789, 0.5995", \
+            "0.1646, 0.1808, 0.2194, 0.29, 0.4264, 0.6467", \
+            "0.2838, 0.3019, 0.3444, 0.4175, 0.5534, 0.7736", \
+            "0.5633, 0.5869, 0.6474, 0.7421, 0.8878, 1.108", \
+            "0.7394, 0.7671, 0.8444, 0.9717, 1.148, 1.379" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03722, 0.04706, 0.0771, 0.1525, 0.329, 0.6316", \
-            "0.03723, 0.04713, 0.07724, 0.1528, 0.3292, 0.6316", \
-            "0.0477, 0.05618, 0.08335, 0.1552, 0.3299, 0.6317", \
-            "0.08798, 0.09592, 0.1212, 0.1808, 0.3417, 0.6372", \
-            "0.1243, 0.1321, 0.1593, 0.2148, 0.3603, 0.6457" \
+            "0.03733, 0.04718, 0.07724, 0.1526, 0.329, 0.6316", \
+            "0.03978, 0.04945, 0.07923, 0.154, 0.3299, 0.6318", \
+            "0.05706, 0.06571, 0.09239, 0.1617, 0.3332, 0.633", \
+            "0.1202, 0.1292, 0.1573, 0.2135, 0.3589, 0.6439", \
+            "0.2, 0.2097, 0.2421, 0.3029, 0.4272, 0.683" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1197, 0.1365, 0.1742, 0.2499, 0.4086, 0.6714", \
-            "0.1481, 0.1638, 0.2015, 0.2778, 0.4361, 0.6985", \
-            "0.1868, 0.2023, 0.2399, 0.3159, 0.4755, 0.7379", \
-            "0.2541, 0.2698, 0.3078, 0.3839, 0.5433, 0.8055", \
-            "0.3003, 0.3167, 0.3555, 0.432, 0.5923, 0.8549" \
+            "0.1235, 0.1399, 0.1776, 0.2535, 0.4127, 0.6767", \
+            "0.1575, 0.1733, 0.211, 0.2868, 0.4465, 0.709", \
+            "0.2087, 0.2243, 0.2619, 0.338, 0.4975, 0.7598", \
+            "0.2981, 0.3137, 0.3513, 0.427, 0.5856, 0.8478", \
+            "0.3053, 0.3212, 0.3593, 0.435, 0.594, 0.8563" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03126, 0.04224, 0.07735, 0.1735, 0.4006, 0.7842", \
-            "0.03133, 0.04226, 0.07759, 0.1737, 0.4008, 0.7843", \
-            "0.03094, 0.04195, 0.07707, 0.1736, 0.4008, 0.7842", \
-            "0.03257, 0.04349, 0.07834, 0.1739, 0.4007, 0.7838", \
-            "0.0361, 0.04668, 0.08065, 0.1755, 0.4021, 0.7845" \
+            "0.0313, 0.04228, 0.07738, 0.1735, 0.4005, 0.7842", \
+            "0.03134, 0.0423, 0.07766, 0.1737, 0.4009, 0.7842", \
+            "0.03102, 0.04202, 0.0773, 0.1736, 0.4008, 0.7843", \
+            "0.03243, 0.04321, 0.07809, 0.1737, 0.4003, 0.784", \
+            "0.03468, 0.0452, 0.07924, 0.1742, 0.4006, 0.7839" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1449, 0.161, 0.1991, 0.2691, 0.405, 0.6255", \
-            "0.1713, 0.1873, 0.2256, 0.296, 0.4309, 0.6513", \
-            "0.2112, 0.2271, 0.265, 0.3352, 0.4718, 0.6922", \
-            "0.2946, 0.3106, 0.3489, 0.4192, 0.5557, 0.7758", \
-            "0.3659, 0.3822, 0.4209, 0.4917, 0.6295, 0.8511" \
+            "0.1483, 0.1644, 0.2025, 0.2728, 0.4099, 0.6309", \
+            "0.1783, 0.1944, 0.2327, 0.3031, 0.4397, 0.66", \
+            "0.2324, 0.2482, 0.2862, 0.3561, 0.4926, 0.7129", \
+            "0.365, 0.3809, 0.4188, 0.4888, 0.6241, 0.8443", \
+            "0.4666, 0.4826, 0.5208, 0.5911, 0.7267, 0.947" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03727, 0.04714, 0.07726, 0.1526, 0.329, 0.6315", \
-            "0.03726, 0.04716, 0.07744, 0.1528, 0.3293, 0.6316", \
-            "0.03668, 0.0466, 0.07683, 0.1527, 0.3293, 0.6318", \
-            "0.03782, 0.0477, 0.07787, 0.1531, 0.3289, 0.6307", \
-            "0.04031, 0.04997, 0.07972, 0.1546, 0.3317, 0.6333" \
+            "0.03731, 0.04721, 0.07732, 0.1526, 0.329, 0.6316", \
+            "0.03732, 0.0473, 0.07739, 0.1531, 0.3296, 0.6315", \
+            "0.03674, 0.04671, 0.077, 0.1527, 0.3294, 0.6317", \
+            "0.03779, 0.04759, 0.07771, 0.1528, 0.3291, 0.6312", \
+            "0.03996, 0.04943, 0.07897, 0.1535, 0.3295, 0.6314" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1197, 0.1365, 0.1742, 0.2499, 0.4086, 0.6714", \
-            "0.1481, 0.1638, 0.2015, 0.2778, 0.4361, 0.6985", \
-            "0.1943, 0.2114, 0.2511, 0.3272, 0.4859, 0.7481", \
-            "0.3385, 0.36, 0.413, 0.4976, 0.6556, 0.9165", \
-            "0.4516, 0.4753, 0.5382, 0.6379, 0.7996, 1.06" \
+            "0.1235, 0.1399, 0.1776, 0.2535, 0.4127, 0.6767", \
+            "0.1575, 0.1733, 0.211, 0.2868, 0.4465, 0.709", \
+            "0.273, 0.2919, 0.3359, 0.4141, 0.5718, 0.8338", \
+            "0.5917, 0.6168, 0.6826, 0.7859, 0.9498, 1.21", \
+            "0.857, 0.8863, 0.9709, 1.114, 1.312, 1.579" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03126, 0.04224, 0.07735, 0.1735, 0.4006, 0.7842", \
-            "0.03133, 0.04226, 0.07759, 0.1737, 0.4008, 0.7843", \
-            "0.04288, 0.05256, 0.08381, 0.1757, 0.401, 0.7843", \
-            "0.0815, 0.09137, 0.1218, 0.197, 0.4081, 0.7869", \
-            "0.1178, 0.1274, 0.1612, 0.2304, 0.4231, 0.7931" \
+            "0.0313, 0.04228, 0.07738, 0.1735, 0.4006, 0.7843", \
+            "0.03505, 0.04563, 0.07978, 0.1746, 0.4011, 0.7842", \
+            "0.05321, 0.06345, 0.09415, 0.181, 0.403, 0.7848", \
+            "0.1201, 0.1308, 0.1655, 0.2345, 0.424, 0.7915", \
+            "0.2115, 0.2229, 0.264, 0.3405, 0.4963, 0.8257" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1449, 0.161, 0.1991, 0.2691, 0.405, 0.6255", \
-            "0.1713, 0.1873, 0.2256, 0.296, 0.4309, 0.6513", \
-            "0.2112, 0.2273, 0.2668, 0.3375, 0.4737, 0.6939", \
-            "0.3487, 0.3692, 0.4195, 0.4993, 0.6373, 0.857", \
-            "0.4521, 0.4746, 0.5334, 0.6264, 0.7703, 0.9897" \
+            "0.1483, 0.1644, 0.2025, 0.2728, 0.4099, 0.6309", \
+            "0.1783, 0.1944, 0.2327, 0.3031, 0.4397, 0.66", \
+            "0.2838, 0.3019, 0.3444, 0.4175, 0.5534, 0.7736", \
+            "0.5633, 0.5869, 0.6474, 0.7421, 0.8878, 1.108", \
+            "0.7394, 0.7671, 0.8444, 0.9717, 1.148, 1.379" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03727, 0.04714, 0.07726, 0.1526, 0.329, 0.6316", \
-            "0.03726, 0.04716, 0.07744, 0.1528, 0.3293, 0.6316", \
-            "0.0477, 0.05618, 0.08335, 0.1552, 0.3299, 0.6318", \
-            "0.08798, 0.09592, 0.1212, 0.1808, 0.3417, 0.6372", \
-            "0.1243, 0.1321, 0.1593, 0.2148, 0.3603, 0.6457" \
+            "0.03733, 0.04721, 0.07732, 0.1526, 0.329, 0.6316", \
+            "0.03978, 0.04945, 0.07923, 0.154, 0.3299, 0.6318", \
+            "0.05706, 0.06571, 0.09239, 0.1617, 0.3332, 0.633", \
+            "0.1202, 0.1292, 0.1573, 0.2135, 0.3589, 0.6439", \
+            "0.2, 0.2097, 0.2421, 0.3029, 0.4272, 0.683" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0271, 0.02598, 0.02604, 0.0268, 0.0274, 0.02753", \
-            "0.02723, 0.02581, 0.02584, 0.02659, 0.02685, 0.02708", \
-            "0.02966, 0.02735, 0.02641, 0.02677, 0.02749, 0.02779", \
-            "0.04446, 0.03897, 0.03431, 0.03268, 0.03242, 0.03257", \
-            "0.06376, 0.05622, 0.04737, 0.04353, 0.04206, 0.04168" \
+            "0.02712, 0.02602, 0.0261, 0.02704, 0.02745, 0.02751", \
+            "0.02778, 0.02611, 0.0259, 0.02665, 0.02737, 0.02764", \
+            "0.03165, 0.02861, 0.027, 0.02704, 0.02763, 0.02791", \
+            "0.05359, 0.04704, 0.03988, 0.03686, 0.0359, 0.03578", \
+            "0.08343, 0.07513, 0.06221, 0.05534, 0.05214, 0.05097" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03279, 0.03233, 0.0318, 0.03252, 0.0329, 0.03242", \
-            "0.03458, 0.0321, 0.0316, 0.03241, 0.03272, 0.03247", \
-            "0.03702, 0.03375, 0.03221, 0.03262, 0.03322, 0.03311", \
-            "0.05181, 0.04591, 0.04012, 0.03861, 0.0386, 0.03871", \
-            "0.07065, 0.06311, 0.053, 0.04916, 0.04808, 0.04792" \
+            "0.03263, 0.03237, 0.03181, 0.03261, 0.03273, 0.03253", \
+            "0.03493, 0.03231, 0.03162, 0.03238, 0.03292, 0.03265", \
+            "0.03861, 0.03485, 0.03266, 0.03284, 0.03332, 0.03326", \
+            "0.05908, 0.05252, 0.04448, 0.04201, 0.04166, 0.04162", \
+            "0.08846, 0.08043, 0.06663, 0.05969, 0.05751, 0.05697" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02474, 0.02358, 0.0237, 0.02449, 0.02504, 0.02515", \
-            "0.02478, 0.02339, 0.02345, 0.02418, 0.02443, 0.02465", \
-            "0.02723, 0.02491, 0.02398, 0.02436, 0.02506, 0.02536", \
-            "0.04205, 0.03655, 0.03189, 0.03026, 0.02999, 0.03015", \
-            "0.06136, 0.05381, 0.04495, 0.04111, 0.03964, 0.03926" \
+            "0.02479, 0.02365, 0.02376, 0.0247, 0.02515, 0.02512", \
+            "0.0254, 0.02372, 0.02351, 0.02427, 0.02498, 0.02523", \
+            "0.02955, 0.02642, 0.02469, 0.02467, 0.02528, 0.02556", \
+            "0.05345, 0.0468, 0.0391, 0.03575, 0.03462, 0.03443", \
+            "0.08643, 0.07816, 0.0645, 0.05672, 0.05303, 0.05163" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0349, 0.03475, 0.03418, 0.03492, 0.0353, 0.03476", \
-            "0.03691, 0.03443, 0.03393, 0.03475, 0.035, 0.03478", \
-            "0.03933, 0.03606, 0.03452, 0.03493, 0.03554, 0.03547", \
-            "0.05408, 0.04818, 0.0424, 0.0409, 0.04091, 0.04103", \
-            "0.07291, 0.06537, 0.05527, 0.05145, 0.05038, 0.05023" \
+            "0.03474, 0.03479, 0.03419, 0.03499, 0.03518, 0.03507", \
+            "0.03729, 0.03466, 0.03396, 0.03473, 0.03528, 0.03503", \
+            "0.04111, 0.03731, 0.03503, 0.03518, 0.03567, 0.03561", \
+            "0.06331, 0.0567, 0.04817, 0.04537, 0.04493, 0.04487", \
+            "0.09591, 0.08793, 0.07351, 0.06555, 0.0629, 0.0622" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02386, 0.02267, 0.02291, 0.02366, 0.02433, 0.02455", \
-            "0.02381, 0.0224, 0.02248, 0.02333, 0.02368, 0.02387", \
-            "0.03021, 0.02715, 0.02548, 0.0255, 0.02624, 0.02653", \
-            "0.05841, 0.0516, 0.04446, 0.04168, 0.0409, 0.04082", \
-            "0.09339, 0.08478, 0.07224, 0.06639, 0.06396, 0.06315" \
+            "0.02401, 0.02282, 0.02305, 0.02405, 0.02418, 0.02428", \
+            "0.02545, 0.02342, 0.02278, 0.02342, 0.02413, 0.02441", \
+            "0.03766, 0.03339, 0.03004, 0.02897, 0.02912, 0.02937", \
+            "0.09883, 0.09077, 0.07837, 0.07094, 0.06702, 0.0655", \
+            "0.1859, 0.1762, 0.1552, 0.1383, 0.1282, 0.123" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03853, 0.0373, 0.03698, 0.03759, 0.03796, 0.03738", \
-            "0.03965, 0.03718, 0.03674, 0.0376, 0.03782, 0.03757", \
-            "0.04623, 0.0423, 0.03994, 0.04002, 0.0406, 0.04045", \
-            "0.07549, 0.0683, 0.05943, 0.05646, 0.05581, 0.05574", \
-            "0.1107, 0.1021, 0.08774, 0.08112, 0.07887, 0.07823" \
+            "0.03848, 0.03748, 0.03708, 0.03786, 0.03785, 0.03691", \
+            "0.04064, 0.03785, 0.03684, 0.03751, 0.03804, 0.03774", \
+            "0.05197, 0.04733, 0.04347, 0.0427, 0.04283, 0.04264", \
+            "0.1077, 0.1, 0.08747, 0.08131, 0.07894, 0.07783", \
+            "0.1879, 0.179, 0.159, 0.1432, 0.136, 0.1328" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03703, 0.03798, 0.03804, 0.03876, 0.03924, 0.03919", \
-            "0.03967, 0.03832, 0.03842, 0.03938, 0.03923, 0.03948", \
-            "0.04161, 0.04025, 0.04037, 0.04119, 0.04207, 0.04229", \
-            "0.05096, 0.04933, 0.04912, 0.04981, 0.05048, 0.05076", \
-            "0.06405, 0.06191, 0.06124, 0.06181, 0.06239, 0.06256" \
+            "0.03711, 0.03812, 0.03813, 0.03879, 0.03934, 0.03954", \
+            "0.03966, 0.03831, 0.03844, 0.03926, 0.03984, 0.04002", \
+            "0.04246, 0.04108, 0.04115, 0.04193, 0.04264, 0.04284", \
+            "0.05365, 0.05198, 0.05167, 0.05232, 0.05305, 0.05331", \
+            "0.06718, 0.06512, 0.06441, 0.06485, 0.06543, 0.06573" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0297, 0.02985, 0.02923, 0.02993, 0.03047, 0.03091", \
-            "0.03218, 0.0297, 0.02927, 0.0301, 0.03022, 0.03045", \
-            "0.03354, 0.03107, 0.03067, 0.03147, 0.03218, 0.03239", \
-            "0.04245, 0.03979, 0.03908, 0.03981, 0.04047, 0.04073", \
-            "0.05654, 0.0535, 0.0522, 0.0526, 0.05336, 0.05378" \
+            "0.02965, 0.02993, 0.02936, 0.03019, 0.03071, 0.03083", \
+            "0.03214, 0.02967, 0.02925, 0.03003, 0.03098, 0.03118", \
+            "0.03408, 0.03161, 0.03117, 0.03199, 0.03274, 0.03297", \
+            "0.04478, 0.04201, 0.04107, 0.04162, 0.04226, 0.04257", \
+            "0.05848, 0.05534, 0.05387, 0.0541, 0.05456, 0.05489" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03045, 0.03033, 0.03048, 0.03121, 0.03178, 0.03187", \
-            "0.03174, 0.03036, 0.03045, 0.03135, 0.03146, 0.03168", \
-            "0.03591, 0.0337, 0.03292, 0.03334, 0.03416, 0.03441", \
-            "0.05469, 0.05046, 0.04679, 0.04575, 0.04569, 0.04579", \
-            "0.07872, 0.07334, 0.06674, 0.0641, 0.06317, 0.06286" \
+            "0.03056, 0.03047, 0.03059, 0.03142, 0.03176, 0.03191", \
+            "0.03255, 0.03087, 0.03061, 0.03134, 0.03198, 0.03222", \
+            "0.04006, 0.03723, 0.0356, 0.03545, 0.03588, 0.03611", \
+            "0.07624, 0.07138, 0.06502, 0.06163, 0.06004, 0.05941", \
+            "0.1265, 0.1207, 0.1098, 0.1016, 0.09679, 0.09435" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03411, 0.03357, 0.0331, 0.03376, 0.03422, 0.03415", \
-            "0.03591, 0.03344, 0.03301, 0.03385, 0.03402, 0.03401", \
-            "0.03988, 0.03669, 0.0353, 0.03574, 0.03639, 0.03642", \
-            "0.05897, 0.05405, 0.04926, 0.04814, 0.04814, 0.04823", \
-            "0.08362, 0.07779, 0.06997, 0.06686, 0.06611, 0.066" \
+            "0.03406, 0.0337, 0.03322, 0.03402, 0.03428, 0.03387", \
+            "0.03639, 0.03376, 0.03304, 0.03377, 0.03451, 0.03446", \
+            "0.04302, 0.03947, 0.03732, 0.03734, 0.03779, 0.03781", \
+            "0.07623, 0.07102, 0.06427, 0.06147, 0.0606, 0.0602", \
+            "0.1232, 0.1172, 0.1064, 0.09867, 0.09526, 0.09386" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003218;
-      rise_capacitance : 0.003249;
-      rise_capacitance_range (0.002918, 0.003576);
-      fall_capacitance : 0.003188;
-      fall_capacitance_range (0.002854, 0.003521);
+      capacitance : 0.003221;
+      rise_capacitance : 0.003254;
+      rise_capacitance_range (0.002917, 0.003586);
+      fall_capacitance : 0.003187;
+      fall_capacitance_range (0.002852, 0.003521);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002244");
+          values ("-0.002242");
         }
         fall_power (scalar) {
-          values ("0.002272");
+          values ("0.002274");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003191;
-      rise_capacitance : 0.003221;
-      rise_capacitance_range (0.002834, 0.003604);
-      fall_capacitance : 0.00316;
-      fall_capacitance_range (0.00277, 0.003549);
+      capacitance : 0.003192;
+      rise_capacitance : 0.003225;
+      rise_capacitance_range (0.002834, 0.003612);
+      fall_capacitance : 0.003159;
+      fall_capacitance_range (0.002769, 0.003549);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00269");
+          values ("-0.002687");
         }
         fall_power (scalar) {
-          values ("0.002709");
+          values ("0.002711");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006623;
-      rise_capacitance : 0.006589;
-      rise_capacitance_range (0.005214, 0.007957);
-      fall_capacitance : 0.006656;
-      fall_capacitance_range (0.005388, 0.007957);
+      capacitance : 0.006613;
+      rise_capacitance : 0.006572;
+      rise_capacitance_range (0.005205, 0.007934);
+      fall_capacitance : 0.006654;
+      fall_capacitance_range (0.005396, 0.00795);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001218");
+          values ("-0.001221");
         }
         fall_power (scalar) {
-          values ("0.01049");
+          values ("0.0105");
         }
       }
     }

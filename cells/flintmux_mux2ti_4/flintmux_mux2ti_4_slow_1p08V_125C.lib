@@ -98,44 +98,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2496, 0.2872, 0.3746, 0.556, 0.9476, 1.596", \
-            "0.281, 0.3188, 0.4065, 0.5885, 0.9793, 1.627", \
-            "0.3708, 0.4086, 0.4962, 0.6786, 1.07, 1.718", \
-            "0.66, 0.7051, 0.802, 0.9871, 1.377, 2.025", \
-            "0.9126, 0.9668, 1.08, 1.274, 1.664, 2.309" \
+            "0.2537, 0.2916, 0.3791, 0.5628, 0.9547, 1.603", \
+            "0.3012, 0.3392, 0.427, 0.6092, 1, 1.648", \
+            "0.4263, 0.4662, 0.5562, 0.7386, 1.129, 1.777", \
+            "0.7421, 0.7934, 0.9018, 1.094, 1.484, 2.13", \
+            "1.055, 1.118, 1.252, 1.464, 1.856, 2.5" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07196, 0.09639, 0.1789, 0.4131, 0.9641, 1.89", \
-            "0.07212, 0.09642, 0.179, 0.4132, 0.964, 1.89", \
-            "0.07225, 0.09667, 0.1792, 0.4131, 0.9641, 1.89", \
-            "0.1027, 0.1252, 0.199, 0.4207, 0.9654, 1.89", \
-            "0.145, 0.1683, 0.237, 0.4412, 0.9724, 1.892" \
+            "0.07201, 0.09639, 0.1789, 0.4131, 0.9641, 1.89", \
+            "0.07289, 0.09728, 0.1798, 0.4135, 0.9641, 1.89", \
+            "0.08026, 0.104, 0.1843, 0.4154, 0.9644, 1.89", \
+            "0.1263, 0.1503, 0.2229, 0.4348, 0.9704, 1.892", \
+            "0.1847, 0.2112, 0.2834, 0.4734, 0.9852, 1.898" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.3069, 0.3488, 0.4393, 0.6088, 0.9478, 1.5", \
-            "0.3383, 0.3789, 0.4702, 0.6404, 0.9789, 1.531", \
-            "0.4193, 0.4599, 0.5511, 0.7216, 1.06, 1.613", \
-            "0.6842, 0.7297, 0.8285, 1.004, 1.343, 1.895", \
-            "0.9089, 0.9615, 1.074, 1.26, 1.602, 2.153" \
+            "0.31, 0.3519, 0.4427, 0.6137, 0.9535, 1.506", \
+            "0.352, 0.3928, 0.4841, 0.6552, 0.9941, 1.547", \
+            "0.4615, 0.5031, 0.5961, 0.7681, 1.108, 1.661", \
+            "0.758, 0.8077, 0.9148, 1.097, 1.438, 1.99", \
+            "1.038, 1.098, 1.226, 1.428, 1.777, 2.328" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08791, 0.1114, 0.1824, 0.3655, 0.796, 1.531", \
-            "0.08797, 0.1114, 0.1827, 0.366, 0.796, 1.531", \
-            "0.08799, 0.1115, 0.1827, 0.3659, 0.7959, 1.531", \
-            "0.1151, 0.1368, 0.2025, 0.3762, 0.799, 1.531", \
-            "0.1558, 0.1776, 0.2393, 0.4026, 0.8121, 1.536" \
+            "0.08794, 0.1114, 0.1824, 0.3655, 0.7959, 1.531", \
+            "0.08833, 0.1118, 0.183, 0.366, 0.796, 1.531", \
+            "0.09275, 0.1159, 0.1861, 0.3676, 0.7967, 1.531", \
+            "0.1342, 0.1568, 0.2224, 0.3917, 0.8071, 1.534", \
+            "0.1912, 0.215, 0.2801, 0.4365, 0.8307, 1.545" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2462, 0.2835, 0.3706, 0.552, 0.9435, 1.591", \
-            "0.2786, 0.3161, 0.4033, 0.5852, 0.976, 1.624", \
-            "0.3695, 0.407, 0.4942, 0.6764, 1.067, 1.715", \
-            "0.6601, 0.705, 0.8016, 0.9868, 1.377, 2.024", \
-            "0.9129, 0.967, 1.081, 1.274, 1.664, 2.31" \
+            "0.2507, 0.2882, 0.3753, 0.5588, 0.9503, 1.598", \
+            "0.2997, 0.3374, 0.4252, 0.6072, 0.998, 1.646", \
+            "0.4289, 0.4689, 0.5591, 0.7419, 1.133, 1.78", \
+            "0.7605, 0.8135, 0.9254, 1.12, 1.51, 2.157", \
+            "1.094, 1.159, 1.301, 1.52, 1.915, 2.559" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07138, 0.09569, 0.1784, 0.4129, 0.9641, 1.89", \
-            "0.07148, 0.09563, 0.1787, 0.4129, 0.964, 1.89", \
-            "0.07167, 0.09595, 0.1786, 0.4131, 0.9641, 1.89", \
-            "0.1026, 0.1249, 0.1987, 0.4208, 0.9654, 1.89", \
-            "0.145, 0.1683, 0.2368, 0.4412, 0.9727, 1.893" \
+            "0.07145, 0.09575, 0.1784, 0.4129, 0.964, 1.89", \
+            "0.07261, 0.09689, 0.1794, 0.4133, 0.9641, 1.89", \
+            "0.081, 0.1047, 0.185, 0.4156, 0.9645, 1.89", \
+            "0.1315, 0.1562, 0.2292, 0.4386, 0.9716, 1.892", \
+            "0.195, 0.223, 0.2987, 0.4856, 0.99, 1.899" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.3123, 0.3543, 0.445, 0.6145, 0.9536, 1.506", \
-            "0.3427, 0.3835, 0.4749, 0.6454, 0.9839, 1.536", \
-            "0.4226, 0.4633, 0.5548, 0.7254, 1.064, 1.617", \
-            "0.6861, 0.7317, 0.8308, 1.006, 1.345, 1.897", \
-            "0.9105, 0.963, 1.076, 1.261, 1.604, 2.155" \
+            "0.3154, 0.3575, 0.4484, 0.6197, 0.9595, 1.511", \
+            "0.3564, 0.3974, 0.4889, 0.6601, 0.999, 1.552", \
+            "0.4664, 0.5083, 0.6017, 0.7747, 1.115, 1.668", \
+            "0.7759, 0.8269, 0.9366, 1.121, 1.463, 2.015", \
+            "1.076, 1.137, 1.272, 1.48, 1.833, 2.384" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08809, 0.1116, 0.1827, 0.3656, 0.796, 1.531", \
-            "0.08818, 0.1117, 0.183, 0.3661, 0.796, 1.531", \
-            "0.08818, 0.1117, 0.183, 0.3659, 0.796, 1.531", \
-            "0.1151, 0.1369, 0.2027, 0.3765, 0.7992, 1.531", \
-            "0.1558, 0.1775, 0.2399, 0.403, 0.8125, 1.536" \
+            "0.08813, 0.1117, 0.1826, 0.3657, 0.796, 1.531", \
+            "0.08867, 0.1122, 0.1836, 0.3661, 0.7962, 1.531", \
+            "0.09356, 0.1168, 0.187, 0.3683, 0.7969, 1.531", \
+            "0.1386, 0.1617, 0.2277, 0.3962, 0.809, 1.535", \
+            "0.2008, 0.2259, 0.293, 0.4482, 0.8377, 1.548" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2151, 0.2524, 0.3397, 0.5213, 0.9123, 1.56", \
-            "0.2453, 0.2828, 0.3701, 0.5519, 0.9426, 1.591", \
-            "0.3405, 0.3779, 0.465, 0.6471, 1.038, 1.686", \
-            "0.6218, 0.6717, 0.7741, 0.959, 1.348, 1.995", \
-            "0.8446, 0.9055, 1.033, 1.23, 1.617, 2.261" \
+            "0.2203, 0.2579, 0.3452, 0.5277, 0.9184, 1.566", \
+            "0.2784, 0.3165, 0.4046, 0.5867, 0.9776, 1.625", \
+            "0.4428, 0.4848, 0.5766, 0.7596, 1.15, 1.798", \
+            "0.9392, 0.9991, 1.123, 1.319, 1.707, 2.353", \
+            "1.433, 1.507, 1.674, 1.907, 2.298, 2.94" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07137, 0.09561, 0.1782, 0.4129, 0.9639, 1.89", \
-            "0.07158, 0.09582, 0.1783, 0.413, 0.9641, 1.89", \
-            "0.07198, 0.09618, 0.1791, 0.413, 0.9641, 1.89", \
-            "0.127, 0.148, 0.2125, 0.4247, 0.9661, 1.89", \
-            "0.1851, 0.2088, 0.2703, 0.4539, 0.9754, 1.894" \
+            "0.07148, 0.09576, 0.1784, 0.4129, 0.964, 1.89", \
+            "0.0735, 0.09776, 0.1797, 0.4136, 0.9642, 1.89", \
+            "0.08978, 0.1123, 0.189, 0.4169, 0.9647, 1.89", \
+            "0.1696, 0.1941, 0.2568, 0.4476, 0.9731, 1.893", \
+            "0.2687, 0.2962, 0.365, 0.5185, 0.9959, 1.9" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2179, 0.3065, 0.3976, 0.5672, 0.9056, 1.458", \
-            "0.2932, 0.3339, 0.425, 0.5947, 0.9328, 1.485", \
-            "0.3824, 0.4229, 0.5139, 0.684, 1.022, 1.574", \
-            "0.6623, 0.711, 0.8134, 0.9887, 1.327, 1.878", \
-            "0.8749, 0.9328, 1.056, 1.244, 1.584, 2.134" \
+            "0.2695, 0.3106, 0.4019, 0.5723, 0.9109, 1.463", \
+            "0.3159, 0.3567, 0.4483, 0.6188, 0.957, 1.509", \
+            "0.4702, 0.5126, 0.6062, 0.7778, 1.116, 1.669", \
+            "0.96, 1.016, 1.134, 1.319, 1.66, 2.211", \
+            "1.413, 1.482, 1.635, 1.853, 2.202, 2.75" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08644, 0.1113, 0.1823, 0.3654, 0.7959, 1.531", \
-            "0.08799, 0.1113, 0.1827, 0.3655, 0.796, 1.531", \
-            "0.08801, 0.1115, 0.1828, 0.366, 0.796, 1.531", \
-            "0.1405, 0.1594, 0.2162, 0.3822, 0.8005, 1.531", \
-            "0.2021, 0.2222, 0.2745, 0.4183, 0.8175, 1.539" \
+            "0.08796, 0.1114, 0.1823, 0.3655, 0.796, 1.531", \
+            "0.08889, 0.1124, 0.1835, 0.3664, 0.7961, 1.531", \
+            "0.0995, 0.1218, 0.19, 0.3694, 0.7971, 1.531", \
+            "0.1783, 0.1991, 0.2536, 0.4059, 0.8119, 1.536", \
+            "0.2765, 0.2997, 0.3557, 0.4794, 0.8443, 1.549" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2719, 0.3175, 0.4048, 0.5863, 0.9785, 1.627", \
-            "0.3161, 0.354, 0.4415, 0.6229, 1.014, 1.662", \
-            "0.4004, 0.4383, 0.5261, 0.7087, 1.1, 1.748", \
-            "0.5597, 0.5977, 0.6854, 0.8675, 1.258, 1.906", \
-            "0.6757, 0.7142, 0.8023, 0.9847, 1.375, 2.022" \
+            "0.2778, 0.3216, 0.4091, 0.5915, 0.9833, 1.632", \
+            "0.3304, 0.3683, 0.4562, 0.6388, 1.03, 1.678", \
+            "0.4376, 0.4754, 0.563, 0.7456, 1.136, 1.784", \
+            "0.6586, 0.6965, 0.7841, 0.9663, 1.357, 2.005", \
+            "0.823, 0.8613, 0.949, 1.131, 1.522, 2.169" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07196, 0.09634, 0.1789, 0.4131, 0.9638, 1.89", \
-            "0.07206, 0.09652, 0.1793, 0.4134, 0.9641, 1.89", \
-            "0.07214, 0.09658, 0.1793, 0.4134, 0.964, 1.89", \
-            "0.07237, 0.09681, 0.1794, 0.4124, 0.9638, 1.89", \
-            "0.07472, 0.09869, 0.1804, 0.4134, 0.9631, 1.889" \
+            "0.07197, 0.09637, 0.1789, 0.4129, 0.9638, 1.89", \
+            "0.07222, 0.09665, 0.1795, 0.4135, 0.964, 1.89", \
+            "0.0722, 0.09664, 0.1795, 0.4136, 0.964, 1.89", \
+            "0.07274, 0.09692, 0.1791, 0.413, 0.9639, 1.89", \
+            "0.07516, 0.09901, 0.1805, 0.4134, 0.9635, 1.889" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.3394, 0.3798, 0.4708, 0.6402, 0.9802, 1.532", \
-            "0.3758, 0.4164, 0.5074, 0.6761, 1.014, 1.566", \
-            "0.456, 0.4967, 0.5881, 0.7586, 1.097, 1.649", \
-            "0.6241, 0.6646, 0.7556, 0.9254, 1.263, 1.815", \
-            "0.7622, 0.803, 0.8944, 1.065, 1.402, 1.953" \
+            "0.3447, 0.3853, 0.4762, 0.6467, 0.986, 1.538", \
+            "0.3898, 0.4305, 0.5218, 0.693, 1.031, 1.583", \
+            "0.4842, 0.5248, 0.616, 0.7859, 1.124, 1.676", \
+            "0.7182, 0.7587, 0.8495, 1.019, 1.357, 1.909", \
+            "0.9417, 0.9822, 1.073, 1.243, 1.581, 2.133" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08809, 0.1116, 0.1827, 0.3656, 0.796, 1.531", \
-            "0.08819, 0.1117, 0.1831, 0.3659, 0.7961, 1.531", \
-            "0.08821, 0.1117, 0.1828, 0.366, 0.7961, 1.531", \
-            "0.08773, 0.1113, 0.1824, 0.3644, 0.7955, 1.531", \
-            "0.0889, 0.1124, 0.1833, 0.3657, 0.7945, 1.529" \
+            "0.0881, 0.1116, 0.1827, 0.3657, 0.7959, 1.531", \
+            "0.08837, 0.1118, 0.1831, 0.3659, 0.796, 1.531", \
+            "0.08806, 0.1116, 0.183, 0.3662, 0.796, 1.531", \
+            "0.08783, 0.1113, 0.1825, 0.3655, 0.7956, 1.53", \
+            "0.08926, 0.1125, 0.1835, 0.3654, 0.7952, 1.53" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2719, 0.3175, 0.4048, 0.5863, 0.9785, 1.627", \
-            "0.3161, 0.354, 0.4415, 0.6229, 1.014, 1.662", \
-            "0.4004, 0.4383, 0.5261, 0.7087, 1.1, 1.748", \
-            "0.6218, 0.6717, 0.7741, 0.959, 1.348, 1.995", \
-            "0.8446, 0.9055, 1.033, 1.23, 1.617, 2.261" \
+            "0.2778, 0.3216, 0.4091, 0.5915, 0.9833, 1.632", \
+            "0.3304, 0.3683, 0.4562, 0.6388, 1.03, 1.678", \
+            "0.4428, 0.4848, 0.5766, 0.7596, 1.15, 1.798", \
+            "0.9392, 0.9991, 1.123, 1.319, 1.707, 2.353", \
+            "1.433, 1.507, 1.674, 1.907, 2.298, 2.94" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07196, 0.09634, 0.1789, 0.4131, 0.9639, 1.89", \
-            "0.07206, 0.09652, 0.1793, 0.4134, 0.9641, 1.89", \
-            "0.07214, 0.09658, 0.1793, 0.4134, 0.9641, 1.89", \
-            "0.127, 0.148, 0.2125, 0.4247, 0.9661, 1.89", \
-            "0.1851, 0.2088, 0.2703, 0.4539, 0.9754, 1.894" \
+            "0.07197, 0.09637, 0.1789, 0.4129, 0.964, 1.89", \
+            "0.0735, 0.09776, 0.1797, 0.4136, 0.9642, 1.89", \
+            "0.08978, 0.1123, 0.189, 0.4169, 0.9647, 1.89", \
+            "0.1696, 0.1941, 0.2568, 0.4476, 0.9731, 1.893", \
+            "0.2687, 0.2962, 0.365, 0.5185, 0.9959, 1.9" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.3394, 0.3798, 0.4708, 0.6402, 0.9802, 1.532", \
-            "0.3758, 0.4164, 0.5074, 0.6761, 1.014, 1.566", \
-            "0.456, 0.4967, 0.5881, 0.7586, 1.097, 1.649", \
-            "0.6623, 0.711, 0.8134, 0.9887, 1.327, 1.878", \
-            "0.8749, 0.9328, 1.056, 1.244, 1.584, 2.134" \
+            "0.3447, 0.3853, 0.4762, 0.6467, 0.986, 1.538", \
+            "0.3898, 0.4305, 0.5218, 0.693, 1.031, 1.583", \
+            "0.4842, 0.5248, 0.616, 0.7859, 1.124, 1.676", \
+            "0.96, 1.016, 1.134, 1.319, 1.66, 2.211", \
+            "1.413, 1.482, 1.635, 1.853, 2.202, 2.75" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08809, 0.1116, 0.1827, 0.3656, 0.796, 1.531", \
-            "0.08819, 0.1117, 0.1831, 0.3659, 0.7961, 1.531", \
-            "0.08821, 0.1117, 0.1828, 0.366, 0.7961, 1.531", \
-            "0.1405, 0.1594, 0.2162, 0.3822, 0.8005, 1.531", \
-            "0.2021, 0.2222, 0.2745, 0.4183, 0.8175, 1.539" \
+            "0.0881, 0.1116, 0.1827, 0.3657, 0.796, 1.531", \
+            "0.08889, 0.1124, 0.1835, 0.3664, 0.7961, 1.531", \
+            "0.0995, 0.1218, 0.19, 0.3694, 0.7971, 1.531", \
+            "0.1783, 0.1991, 0.2536, 0.4059, 0.8119, 1.536", \
+            "0.2765, 0.2997, 0.3557, 0.4794, 0.8443, 1.549" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01536, 0.01568, 0.01625, 0.01687, 0.01722, 0.01735", \
-            "0.01556, 0.01559, 0.01615, 0.01673, 0.01706, 0.01719", \
-            "0.01551, 0.01551, 0.01598, 0.01659, 0.01698, 0.01715", \
-            "0.01664, 0.01605, 0.01602, 0.01641, 0.01685, 0.01712", \
-            "0.01903, 0.01762, 0.01699, 0.01706, 0.01739, 0.01768" \
+            "0.01537, 0.01576, 0.01629, 0.01698, 0.01729, 0.01743", \
+            "0.01559, 0.0156, 0.01616, 0.01685, 0.01719, 0.01733", \
+            "0.01571, 0.01556, 0.01592, 0.0165, 0.01692, 0.01711", \
+            "0.0177, 0.01665, 0.01628, 0.01651, 0.01692, 0.0172", \
+            "0.02142, 0.01925, 0.01794, 0.01767, 0.01787, 0.01814" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01707, 0.01921, 0.01968, 0.02034, 0.02055, 0.02044", \
-            "0.01919, 0.01904, 0.01961, 0.02024, 0.02054, 0.0205", \
-            "0.01927, 0.01901, 0.01946, 0.02013, 0.02048, 0.02049", \
-            "0.0206, 0.0197, 0.01953, 0.01998, 0.02045, 0.02061", \
-            "0.02312, 0.02143, 0.02052, 0.0206, 0.021, 0.02126" \
+            "0.01695, 0.01926, 0.01975, 0.02031, 0.02045, 0.02043", \
+            "0.01918, 0.01904, 0.0196, 0.0203, 0.0206, 0.02057", \
+            "0.0194, 0.01906, 0.01942, 0.02009, 0.02045, 0.02048", \
+            "0.02123, 0.02004, 0.01965, 0.02004, 0.02049, 0.02065", \
+            "0.02481, 0.02262, 0.02115, 0.02106, 0.0214, 0.02165" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01402, 0.01429, 0.01488, 0.01549, 0.01583, 0.01596", \
-            "0.01415, 0.01419, 0.01475, 0.01535, 0.01567, 0.0158", \
-            "0.01407, 0.01408, 0.01456, 0.01518, 0.01557, 0.01573", \
-            "0.01519, 0.01461, 0.01458, 0.01497, 0.01541, 0.01568", \
-            "0.01759, 0.01617, 0.01554, 0.01562, 0.01595, 0.01623" \
+            "0.01403, 0.01437, 0.01489, 0.01562, 0.01597, 0.0161", \
+            "0.01419, 0.01421, 0.01476, 0.01545, 0.01579, 0.01593", \
+            "0.01431, 0.01415, 0.0145, 0.01508, 0.0155, 0.01569", \
+            "0.01647, 0.01534, 0.0149, 0.01509, 0.0155, 0.01578", \
+            "0.02058, 0.01826, 0.01677, 0.01643, 0.0166, 0.01685" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01817, 0.02066, 0.0211, 0.02177, 0.02195, 0.02195", \
-            "0.02057, 0.02043, 0.021, 0.02165, 0.02195, 0.02193", \
-            "0.02064, 0.02038, 0.02084, 0.02153, 0.02188, 0.02191", \
-            "0.02195, 0.02106, 0.02089, 0.02135, 0.02183, 0.022", \
-            "0.02447, 0.02278, 0.02187, 0.02197, 0.02238, 0.02265" \
+            "0.01804, 0.02071, 0.02116, 0.02173, 0.02196, 0.02197", \
+            "0.02056, 0.02044, 0.02101, 0.02173, 0.02203, 0.02201", \
+            "0.02077, 0.02043, 0.0208, 0.02148, 0.02186, 0.02189", \
+            "0.02271, 0.02147, 0.02103, 0.02142, 0.02188, 0.02206", \
+            "0.02666, 0.02436, 0.02273, 0.02257, 0.02291, 0.02316" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.006839, 0.01407, 0.01479, 0.01537, 0.01566, 0.01575", \
-            "0.01355, 0.01363, 0.0143, 0.0149, 0.01518, 0.01529", \
-            "0.01354, 0.0135, 0.01395, 0.01459, 0.015, 0.01518", \
-            "0.01672, 0.01567, 0.01534, 0.01562, 0.01604, 0.01631", \
-            "0.02182, 0.01964, 0.01841, 0.01826, 0.01852, 0.01878" \
+            "0.01399, 0.01431, 0.01498, 0.01556, 0.01578, 0.01588", \
+            "0.01368, 0.01368, 0.01425, 0.01498, 0.01534, 0.01547", \
+            "0.01416, 0.01379, 0.01393, 0.01447, 0.01493, 0.01517", \
+            "0.02112, 0.0192, 0.01789, 0.01754, 0.01775, 0.01803", \
+            "0.03275, 0.02938, 0.02627, 0.02486, 0.02444, 0.0245" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.008611, 0.02273, 0.02328, 0.02387, 0.02398, 0.0237", \
-            "0.02217, 0.02223, 0.02286, 0.02343, 0.02363, 0.02355", \
-            "0.02245, 0.02218, 0.02263, 0.02331, 0.02365, 0.02363", \
-            "0.02602, 0.02463, 0.02403, 0.02433, 0.02474, 0.02488", \
-            "0.03137, 0.02889, 0.02715, 0.02691, 0.02717, 0.02739" \
+            "0.02149, 0.02288, 0.0235, 0.02405, 0.02413, 0.02401", \
+            "0.02239, 0.02227, 0.02288, 0.02359, 0.02383, 0.02377", \
+            "0.02284, 0.02237, 0.02255, 0.02318, 0.02355, 0.02358", \
+            "0.02898, 0.02715, 0.02595, 0.02585, 0.0261, 0.02622", \
+            "0.04044, 0.03726, 0.03401, 0.03278, 0.03254, 0.03259" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0204, 0.02329, 0.02384, 0.02429, 0.02452, 0.02489", \
-            "0.02301, 0.02315, 0.02367, 0.02415, 0.02453, 0.02465", \
-            "0.0233, 0.02336, 0.02394, 0.02456, 0.02487, 0.02505", \
-            "0.02428, 0.0243, 0.02481, 0.02542, 0.02577, 0.02592", \
-            "0.02577, 0.02572, 0.02616, 0.02675, 0.02715, 0.02732" \
+            "0.02046, 0.02346, 0.02396, 0.02436, 0.02484, 0.02489", \
+            "0.02306, 0.0232, 0.0238, 0.02432, 0.02465, 0.02481", \
+            "0.02331, 0.02337, 0.02393, 0.0245, 0.02482, 0.02497", \
+            "0.02472, 0.02472, 0.02518, 0.02577, 0.02614, 0.02631", \
+            "0.0268, 0.02672, 0.0271, 0.02766, 0.02808, 0.02828" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01503, 0.01804, 0.01845, 0.01908, 0.01952, 0.01969", \
-            "0.01783, 0.01768, 0.01821, 0.01883, 0.0192, 0.01937", \
-            "0.01793, 0.01769, 0.0182, 0.0189, 0.01926, 0.01942", \
-            "0.0187, 0.01843, 0.0189, 0.01956, 0.01994, 0.02011", \
-            "0.02018, 0.01987, 0.02026, 0.02091, 0.02133, 0.02152" \
+            "0.01497, 0.01822, 0.0186, 0.0192, 0.01963, 0.0198", \
+            "0.01787, 0.01772, 0.01828, 0.01895, 0.01932, 0.01949", \
+            "0.0179, 0.01767, 0.01819, 0.01885, 0.01921, 0.01937", \
+            "0.01894, 0.01865, 0.01907, 0.01973, 0.02014, 0.02033", \
+            "0.02098, 0.02059, 0.02087, 0.02147, 0.02192, 0.02215" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01362, 0.01868, 0.01931, 0.01983, 0.02009, 0.02032", \
-            "0.01828, 0.01839, 0.01899, 0.01952, 0.01985, 0.01997", \
-            "0.01842, 0.01843, 0.01895, 0.01957, 0.01994, 0.02012", \
-            "0.0205, 0.01999, 0.02008, 0.02052, 0.0209, 0.02112", \
-            "0.02379, 0.02268, 0.02228, 0.02251, 0.02284, 0.02305" \
+            "0.01722, 0.01888, 0.01947, 0.01996, 0.02031, 0.02039", \
+            "0.01837, 0.01844, 0.01902, 0.01965, 0.01999, 0.02014", \
+            "0.01874, 0.01858, 0.01893, 0.01948, 0.01988, 0.02007", \
+            "0.02292, 0.02196, 0.02154, 0.02166, 0.02195, 0.02217", \
+            "0.02978, 0.02805, 0.02669, 0.02626, 0.02626, 0.02639" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01182, 0.02039, 0.02086, 0.02147, 0.02175, 0.02169", \
-            "0.02, 0.01996, 0.02053, 0.02113, 0.02141, 0.02146", \
-            "0.02019, 0.01993, 0.02042, 0.02111, 0.02145, 0.02153", \
-            "0.02236, 0.02153, 0.02147, 0.02194, 0.02234, 0.02249", \
-            "0.02578, 0.02438, 0.0237, 0.02391, 0.02425, 0.02445" \
+            "0.01823, 0.02055, 0.02105, 0.02163, 0.02188, 0.02191", \
+            "0.02013, 0.02, 0.02058, 0.02127, 0.02157, 0.02163", \
+            "0.02037, 0.02002, 0.02037, 0.02102, 0.02138, 0.02148", \
+            "0.02396, 0.0229, 0.02251, 0.02279, 0.02312, 0.02327", \
+            "0.03071, 0.02893, 0.02744, 0.02713, 0.02723, 0.02737" \
           );
         }
       }
@@ -470,14 +470,14 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002896;
-      rise_capacitance : 0.00293;
-      rise_capacitance_range (0.002621, 0.003233);
-      fall_capacitance : 0.002862;
-      fall_capacitance_range (0.002557, 0.003167);
+      capacitance : 0.002894;
+      rise_capacitance : 0.002928;
+      rise_capacitance_range (0.002617, 0.003232);
+      fall_capacitance : 0.002861;
+      fall_capacitance_range (0.002555, 0.003166);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001307");
+          values ("-0.001306");
         }
         fall_power (scalar) {
           values ("0.00134");
@@ -487,34 +487,34 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002868;
-      rise_capacitance : 0.002903;
-      rise_capacitance_range (0.002538, 0.003261);
-      fall_capacitance : 0.002834;
-      fall_capacitance_range (0.002474, 0.003194);
+      capacitance : 0.002866;
+      rise_capacitance : 0.002899;
+      rise_capacitance_range (0.002534, 0.003259);
+      fall_capacitance : 0.002833;
+      fall_capacitance_range (0.002472, 0.003193);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001608");
+          values ("-0.001606");
         }
         fall_power (scalar) {
-          values ("0.001629");
+          values ("0.00163");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00614;
-      rise_capacitance : 0.00611;
-      rise_capacitance_range (0.0049, 0.007313);
-      fall_capacitance : 0.00617;
-      fall_capacitance_range (0.005062, 0.007313);
+      capacitance : 0.006127;
+      rise_capacitance : 0.006096;
+      rise_capacitance_range (0.004884, 0.0073);
+      fall_capacitance : 0.006159;
+      fall_capacitance_range (0.005049, 0.007303);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006637");
+          values ("-0.0006755");
         }
         fall_power (scalar) {
-          values ("0.006505");
+          values ("0.006488");
         }
       }
     }

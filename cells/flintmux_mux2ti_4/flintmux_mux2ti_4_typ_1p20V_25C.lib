@@ -98,44 +98,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1565, 0.1801, 0.236, 0.3521, 0.6011, 1.015", \
-            "0.1848, 0.2086, 0.2646, 0.3811, 0.6306, 1.044", \
-            "0.2666, 0.2906, 0.3467, 0.4632, 0.7126, 1.126", \
-            "0.477, 0.5078, 0.5754, 0.6968, 0.9456, 1.358", \
-            "0.6503, 0.686, 0.7671, 0.8974, 1.147, 1.558" \
+            "0.1601, 0.1839, 0.2399, 0.3568, 0.6072, 1.021", \
+            "0.2037, 0.2276, 0.2838, 0.4002, 0.6501, 1.064", \
+            "0.2994, 0.3256, 0.3852, 0.5038, 0.7536, 1.167", \
+            "0.5495, 0.5842, 0.6618, 0.7907, 1.04, 1.452", \
+            "0.7812, 0.8217, 0.919, 1.069, 1.325, 1.736" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04479, 0.06086, 0.1146, 0.2661, 0.6224, 1.221", \
-            "0.04491, 0.06102, 0.1148, 0.2665, 0.6224, 1.221", \
-            "0.04759, 0.06288, 0.1155, 0.2667, 0.6225, 1.221", \
-            "0.0791, 0.09441, 0.1412, 0.2786, 0.6258, 1.222", \
-            "0.1129, 0.1287, 0.1751, 0.299, 0.6337, 1.226" \
+            "0.04485, 0.06092, 0.1146, 0.2661, 0.6225, 1.221", \
+            "0.04605, 0.06208, 0.1157, 0.2664, 0.6225, 1.221", \
+            "0.05515, 0.07085, 0.1221, 0.2695, 0.6233, 1.222", \
+            "0.0987, 0.1153, 0.1632, 0.2925, 0.631, 1.224", \
+            "0.1465, 0.1643, 0.2175, 0.3353, 0.6503, 1.232" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1983, 0.2274, 0.2845, 0.3891, 0.5928, 0.9236", \
-            "0.2281, 0.2535, 0.311, 0.4161, 0.6201, 0.9508", \
-            "0.3011, 0.3264, 0.3838, 0.489, 0.6931, 1.024", \
-            "0.495, 0.5251, 0.5921, 0.7043, 0.9107, 1.241", \
-            "0.6491, 0.6831, 0.7607, 0.8827, 1.093, 1.423" \
+            "0.2023, 0.23, 0.2872, 0.3924, 0.5978, 0.9281", \
+            "0.2412, 0.2668, 0.3244, 0.43, 0.6339, 0.9646", \
+            "0.3268, 0.3535, 0.4133, 0.5208, 0.726, 1.057", \
+            "0.5617, 0.5947, 0.6691, 0.7887, 0.9983, 1.329", \
+            "0.7695, 0.8078, 0.8988, 1.039, 1.26, 1.593" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05645, 0.07127, 0.1151, 0.2254, 0.4832, 0.925", \
-            "0.05649, 0.07131, 0.1155, 0.226, 0.4834, 0.9251", \
-            "0.05747, 0.07208, 0.1158, 0.226, 0.4834, 0.9251", \
-            "0.08742, 0.1011, 0.1413, 0.243, 0.4912, 0.9276", \
-            "0.1202, 0.1336, 0.1731, 0.2673, 0.5047, 0.9346" \
+            "0.05648, 0.07131, 0.1152, 0.2255, 0.4833, 0.925", \
+            "0.05701, 0.07184, 0.1159, 0.2263, 0.4836, 0.9251", \
+            "0.06373, 0.07821, 0.1211, 0.2296, 0.4847, 0.9255", \
+            "0.1046, 0.119, 0.1601, 0.2586, 0.5, 0.9319", \
+            "0.1522, 0.1672, 0.2116, 0.3046, 0.5295, 0.9468" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1541, 0.1776, 0.2333, 0.3492, 0.5982, 1.012", \
-            "0.1834, 0.207, 0.2627, 0.3791, 0.6286, 1.042", \
-            "0.2661, 0.2899, 0.3458, 0.4622, 0.7117, 1.125", \
-            "0.4771, 0.5078, 0.5753, 0.6967, 0.9456, 1.358", \
-            "0.6504, 0.6862, 0.7672, 0.8975, 1.147, 1.558" \
+            "0.1581, 0.1816, 0.2374, 0.3541, 0.6045, 1.018", \
+            "0.2031, 0.227, 0.283, 0.3994, 0.6497, 1.063", \
+            "0.3031, 0.3296, 0.3895, 0.5085, 0.7584, 1.172", \
+            "0.567, 0.6028, 0.6837, 0.8157, 1.066, 1.478", \
+            "0.8177, 0.8597, 0.9623, 1.121, 1.381, 1.792" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04443, 0.06041, 0.1142, 0.266, 0.6224, 1.221", \
-            "0.04455, 0.06055, 0.1145, 0.2663, 0.6224, 1.221", \
-            "0.04737, 0.06254, 0.1152, 0.2666, 0.6225, 1.221", \
-            "0.07908, 0.09425, 0.1411, 0.2785, 0.626, 1.222", \
-            "0.113, 0.1287, 0.175, 0.2989, 0.6338, 1.226" \
+            "0.04451, 0.06051, 0.1142, 0.266, 0.6224, 1.221", \
+            "0.04599, 0.06194, 0.1156, 0.2665, 0.6225, 1.221", \
+            "0.0561, 0.07184, 0.1229, 0.27, 0.6235, 1.222", \
+            "0.1033, 0.1206, 0.1698, 0.2976, 0.6328, 1.225", \
+            "0.1552, 0.174, 0.2308, 0.3493, 0.6578, 1.235" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2019, 0.2308, 0.288, 0.3926, 0.5964, 0.9273", \
-            "0.2306, 0.2561, 0.3137, 0.4188, 0.6229, 0.9536", \
-            "0.3028, 0.3282, 0.3857, 0.491, 0.6952, 1.026", \
-            "0.496, 0.5261, 0.5931, 0.7055, 0.912, 1.242", \
-            "0.65, 0.6839, 0.7616, 0.8835, 1.094, 1.424" \
+            "0.2057, 0.2334, 0.2907, 0.3959, 0.6012, 0.9317", \
+            "0.2438, 0.2694, 0.3273, 0.4329, 0.6369, 0.9677", \
+            "0.3307, 0.3576, 0.418, 0.5258, 0.731, 1.062", \
+            "0.5789, 0.6128, 0.6896, 0.8118, 1.023, 1.353", \
+            "0.8053, 0.845, 0.9407, 1.087, 1.314, 1.649" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05651, 0.0714, 0.1152, 0.2255, 0.4833, 0.925", \
-            "0.05659, 0.07141, 0.1155, 0.226, 0.4835, 0.9251", \
-            "0.05752, 0.07212, 0.1158, 0.2262, 0.4835, 0.9251", \
-            "0.08742, 0.1011, 0.1413, 0.2432, 0.4915, 0.9278", \
-            "0.1202, 0.1335, 0.1731, 0.2673, 0.5049, 0.9349" \
+            "0.05656, 0.07145, 0.1154, 0.2256, 0.4834, 0.9248", \
+            "0.05716, 0.07209, 0.1161, 0.2263, 0.4837, 0.9251", \
+            "0.06445, 0.07903, 0.1219, 0.2302, 0.4851, 0.9256", \
+            "0.1087, 0.1236, 0.1655, 0.2635, 0.5025, 0.9331", \
+            "0.1607, 0.1766, 0.2236, 0.3182, 0.5394, 0.9522" \
           );
         }
       }
@@ -198,44 +198,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1342, 0.1578, 0.2135, 0.3297, 0.5789, 0.9925", \
-            "0.1641, 0.1877, 0.2434, 0.3598, 0.6091, 1.022", \
-            "0.2534, 0.2779, 0.3338, 0.4501, 0.6995, 1.113", \
-            "0.4541, 0.4879, 0.5616, 0.6834, 0.9311, 1.343", \
-            "0.6086, 0.6476, 0.7386, 0.8746, 1.121, 1.531" \
+            "0.1401, 0.1637, 0.2196, 0.3362, 0.5857, 0.9994", \
+            "0.197, 0.2212, 0.2776, 0.3942, 0.6443, 1.058", \
+            "0.3419, 0.3701, 0.4317, 0.5494, 0.7987, 1.212", \
+            "0.7458, 0.7855, 0.8765, 1.013, 1.261, 1.671", \
+            "1.117, 1.165, 1.286, 1.466, 1.728, 2.136" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04442, 0.0604, 0.1142, 0.2659, 0.6223, 1.221", \
-            "0.04449, 0.06045, 0.1143, 0.2663, 0.6224, 1.221", \
-            "0.05155, 0.06559, 0.1162, 0.2665, 0.6225, 1.221", \
-            "0.0998, 0.1148, 0.1565, 0.2836, 0.627, 1.223", \
-            "0.1438, 0.1595, 0.205, 0.3135, 0.6367, 1.227" \
+            "0.04456, 0.06057, 0.1143, 0.266, 0.6224, 1.221", \
+            "0.04754, 0.06332, 0.1161, 0.2669, 0.6225, 1.221", \
+            "0.06559, 0.0805, 0.1279, 0.2713, 0.6237, 1.222", \
+            "0.1371, 0.154, 0.1992, 0.31, 0.6346, 1.225", \
+            "0.2293, 0.2473, 0.3013, 0.3981, 0.6719, 1.236" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.172, 0.1992, 0.2566, 0.3612, 0.5648, 0.8955", \
-            "0.2003, 0.2257, 0.2832, 0.3879, 0.5915, 0.922", \
-            "0.2859, 0.311, 0.3683, 0.4733, 0.6772, 1.008", \
-            "0.488, 0.5203, 0.5919, 0.7049, 0.9103, 1.24", \
-            "0.6361, 0.6729, 0.7589, 0.8858, 1.094, 1.422" \
+            "0.1768, 0.2033, 0.2609, 0.3658, 0.57, 0.9006", \
+            "0.2249, 0.2505, 0.3085, 0.414, 0.6176, 0.9481", \
+            "0.3659, 0.3934, 0.4544, 0.5614, 0.7657, 1.096", \
+            "0.7638, 0.8008, 0.8852, 1.01, 1.219, 1.549", \
+            "1.065, 1.109, 1.219, 1.381, 1.609, 1.939" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05643, 0.07123, 0.115, 0.2254, 0.4833, 0.9249", \
-            "0.05647, 0.07126, 0.1152, 0.2258, 0.4834, 0.9251", \
-            "0.05974, 0.07353, 0.1162, 0.2264, 0.4836, 0.9251", \
-            "0.1115, 0.1236, 0.158, 0.2506, 0.4942, 0.9287", \
-            "0.1574, 0.1697, 0.2059, 0.2856, 0.5104, 0.9372" \
+            "0.05652, 0.07132, 0.1152, 0.2255, 0.4832, 0.9248", \
+            "0.05781, 0.07265, 0.1164, 0.2264, 0.4837, 0.9251", \
+            "0.07245, 0.08594, 0.1263, 0.2322, 0.4858, 0.9256", \
+            "0.1443, 0.1576, 0.1936, 0.2766, 0.5061, 0.9343", \
+            "0.2293, 0.244, 0.286, 0.3599, 0.552, 0.9535" \
           );
         }
       }
@@ -249,44 +249,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1566, 0.1999, 0.2557, 0.3717, 0.621, 1.036", \
-            "0.2097, 0.2335, 0.2894, 0.4052, 0.6551, 1.069", \
-            "0.2693, 0.2931, 0.3491, 0.4659, 0.7156, 1.129", \
-            "0.3747, 0.3987, 0.4548, 0.5715, 0.8208, 1.234", \
-            "0.4516, 0.4761, 0.5329, 0.6498, 0.8995, 1.313" \
+            "0.1662, 0.2034, 0.2594, 0.376, 0.626, 1.04", \
+            "0.2212, 0.245, 0.3009, 0.4177, 0.6679, 1.081", \
+            "0.3033, 0.327, 0.3828, 0.4991, 0.7488, 1.162", \
+            "0.4501, 0.474, 0.5299, 0.646, 0.895, 1.308", \
+            "0.5444, 0.5686, 0.6249, 0.7413, 0.9904, 1.404" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04479, 0.06089, 0.1146, 0.2661, 0.6224, 1.221", \
-            "0.04489, 0.06101, 0.1146, 0.2665, 0.6226, 1.221", \
-            "0.04462, 0.0609, 0.1149, 0.2665, 0.6224, 1.221", \
-            "0.04567, 0.06174, 0.1151, 0.266, 0.622, 1.221", \
-            "0.04879, 0.06448, 0.117, 0.2669, 0.6225, 1.221" \
+            "0.04481, 0.0609, 0.1146, 0.2661, 0.6224, 1.221", \
+            "0.04498, 0.0611, 0.1147, 0.2665, 0.6225, 1.221", \
+            "0.04471, 0.06087, 0.1149, 0.2666, 0.6226, 1.221", \
+            "0.04587, 0.06173, 0.1153, 0.2661, 0.6222, 1.221", \
+            "0.04853, 0.06394, 0.1163, 0.2664, 0.6223, 1.221" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2201, 0.2455, 0.3029, 0.4073, 0.6107, 0.9426", \
-            "0.253, 0.2785, 0.336, 0.4401, 0.6448, 0.9752", \
-            "0.31, 0.3355, 0.3931, 0.4984, 0.7025, 1.033", \
-            "0.4261, 0.4515, 0.5089, 0.6139, 0.8174, 1.147", \
-            "0.5228, 0.5483, 0.6061, 0.7115, 0.9155, 1.246" \
+            "0.2245, 0.25, 0.3073, 0.4125, 0.6175, 0.9507", \
+            "0.2625, 0.288, 0.3456, 0.4512, 0.6555, 0.986", \
+            "0.3351, 0.3604, 0.4177, 0.5225, 0.7267, 1.057", \
+            "0.5128, 0.5381, 0.5953, 0.6999, 0.9032, 1.233", \
+            "0.6746, 0.7, 0.7574, 0.8622, 1.066, 1.396" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05651, 0.07141, 0.1152, 0.2255, 0.4834, 0.9251", \
-            "0.05657, 0.07145, 0.1156, 0.2261, 0.4834, 0.9251", \
-            "0.05639, 0.0713, 0.1155, 0.2261, 0.4835, 0.925", \
-            "0.05639, 0.07132, 0.1152, 0.2251, 0.4821, 0.9243", \
-            "0.05792, 0.07279, 0.1165, 0.2265, 0.4834, 0.9241" \
+            "0.05654, 0.07142, 0.1153, 0.2256, 0.4833, 0.925", \
+            "0.05676, 0.07158, 0.1156, 0.2262, 0.4834, 0.925", \
+            "0.05611, 0.07107, 0.1152, 0.2259, 0.4837, 0.925", \
+            "0.05644, 0.07127, 0.1154, 0.2252, 0.4828, 0.9246", \
+            "0.05826, 0.0728, 0.1162, 0.2259, 0.4831, 0.9243" \
           );
         }
       }
@@ -298,44 +298,44 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1566, 0.1999, 0.2557, 0.3717, 0.621, 1.036", \
-            "0.2097, 0.2335, 0.2894, 0.4052, 0.6551, 1.069", \
-            "0.2693, 0.2931, 0.3491, 0.4659, 0.7156, 1.129", \
-            "0.4541, 0.4879, 0.5616, 0.6834, 0.9311, 1.343", \
-            "0.6086, 0.6476, 0.7386, 0.8746, 1.121, 1.531" \
+            "0.1662, 0.2034, 0.2594, 0.376, 0.626, 1.04", \
+            "0.2212, 0.245, 0.3009, 0.4177, 0.6679, 1.081", \
+            "0.3419, 0.3701, 0.4317, 0.5494, 0.7987, 1.212", \
+            "0.7458, 0.7855, 0.8765, 1.013, 1.261, 1.671", \
+            "1.117, 1.165, 1.286, 1.466, 1.728, 2.136" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04479, 0.06089, 0.1146, 0.2661, 0.6224, 1.221", \
-            "0.04489, 0.06101, 0.1146, 0.2665, 0.6226, 1.221", \
-            "0.05155, 0.06559, 0.1162, 0.2665, 0.6225, 1.221", \
-            "0.0998, 0.1148, 0.1565, 0.2836, 0.627, 1.223", \
-            "0.1438, 0.1595, 0.205, 0.3135, 0.6367, 1.227" \
+            "0.04481, 0.0609, 0.1146, 0.2661, 0.6224, 1.221", \
+            "0.04754, 0.06332, 0.1161, 0.2669, 0.6225, 1.221", \
+            "0.06559, 0.0805, 0.1279, 0.2713, 0.6237, 1.222", \
+            "0.1371, 0.154, 0.1992, 0.31, 0.6346, 1.225", \
+            "0.2293, 0.2473, 0.3013, 0.3981, 0.6719, 1.236" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2201, 0.2455, 0.3029, 0.4073, 0.6107, 0.9426", \
-            "0.253, 0.2785, 0.336, 0.4401, 0.6448, 0.9752", \
-            "0.31, 0.3355, 0.3931, 0.4984, 0.7025, 1.033", \
-            "0.488, 0.5203, 0.5919, 0.7049, 0.9103, 1.24", \
-            "0.6361, 0.6729, 0.7589, 0.8858, 1.094, 1.422" \
+            "0.2245, 0.25, 0.3073, 0.4125, 0.6175, 0.9507", \
+            "0.2625, 0.288, 0.3456, 0.4512, 0.6555, 0.986", \
+            "0.3659, 0.3934, 0.4544, 0.5614, 0.7657, 1.096", \
+            "0.7638, 0.8008, 0.8852, 1.01, 1.219, 1.549", \
+            "1.065, 1.109, 1.219, 1.381, 1.609, 1.939" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05651, 0.07141, 0.1152, 0.2255, 0.4834, 0.9251", \
-            "0.05657, 0.07145, 0.1156, 0.2261, 0.4834, 0.9251", \
-            "0.05974, 0.07353, 0.1162, 0.2264, 0.4836, 0.9251", \
-            "0.1115, 0.1236, 0.158, 0.2506, 0.4942, 0.9287", \
-            "0.1574, 0.1697, 0.2059, 0.2856, 0.5104, 0.9372" \
+            "0.05654, 0.07142, 0.1153, 0.2256, 0.4833, 0.925", \
+            "0.05781, 0.07265, 0.1164, 0.2264, 0.4837, 0.9251", \
+            "0.07245, 0.08594, 0.1263, 0.2322, 0.4858, 0.9256", \
+            "0.1443, 0.1576, 0.1936, 0.2766, 0.5061, 0.9343", \
+            "0.2293, 0.244, 0.286, 0.3599, 0.552, 0.9535" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.018, 0.01999, 0.0206, 0.02142, 0.02187, 0.02207", \
-            "0.02005, 0.01987, 0.02047, 0.02138, 0.0216, 0.02178", \
-            "0.0203, 0.01991, 0.02022, 0.0209, 0.0214, 0.02167", \
-            "0.02443, 0.02244, 0.02155, 0.02164, 0.02208, 0.02244", \
-            "0.03093, 0.02731, 0.02493, 0.02429, 0.02439, 0.02467" \
+            "0.01783, 0.02005, 0.02067, 0.02154, 0.02195, 0.02204", \
+            "0.02016, 0.0199, 0.02044, 0.02128, 0.02183, 0.02203", \
+            "0.02093, 0.02018, 0.02025, 0.02089, 0.02146, 0.02175", \
+            "0.02743, 0.02451, 0.02274, 0.02237, 0.02264, 0.02298", \
+            "0.03738, 0.03266, 0.02846, 0.02694, 0.02658, 0.02671" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01548, 0.02468, 0.02502, 0.02583, 0.02612, 0.02584", \
-            "0.0252, 0.02446, 0.02494, 0.02576, 0.02606, 0.02591", \
-            "0.02554, 0.02455, 0.02473, 0.02552, 0.02596, 0.02593", \
-            "0.03002, 0.02745, 0.02615, 0.02632, 0.02682, 0.02704", \
-            "0.0366, 0.03264, 0.02959, 0.02897, 0.02919, 0.02948" \
+            "0.01473, 0.02471, 0.02506, 0.02587, 0.02604, 0.02588", \
+            "0.02522, 0.02446, 0.02491, 0.02575, 0.02611, 0.026", \
+            "0.02607, 0.0248, 0.02476, 0.0255, 0.02598, 0.02595", \
+            "0.03203, 0.02886, 0.02687, 0.02686, 0.0273, 0.02749", \
+            "0.04182, 0.03709, 0.03237, 0.03114, 0.0312, 0.03144" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0166, 0.01816, 0.0188, 0.01961, 0.02005, 0.02023", \
-            "0.01818, 0.01802, 0.01863, 0.01957, 0.01973, 0.01992", \
-            "0.01841, 0.01803, 0.01835, 0.01903, 0.01954, 0.01981", \
-            "0.02254, 0.02055, 0.01966, 0.01975, 0.02019, 0.02055", \
-            "0.02904, 0.02542, 0.02304, 0.0224, 0.0225, 0.02277" \
+            "0.01647, 0.01823, 0.01885, 0.01974, 0.02017, 0.02022", \
+            "0.01831, 0.01806, 0.0186, 0.01944, 0.02002, 0.02022", \
+            "0.01912, 0.01834, 0.01838, 0.01901, 0.01957, 0.01987", \
+            "0.02622, 0.02314, 0.02115, 0.0207, 0.02093, 0.02126", \
+            "0.03723, 0.03236, 0.02769, 0.02593, 0.02548, 0.02557" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0165, 0.02656, 0.02686, 0.02769, 0.02804, 0.02781", \
-            "0.027, 0.02626, 0.02676, 0.02758, 0.0279, 0.02775", \
-            "0.02733, 0.02634, 0.02652, 0.02731, 0.02777, 0.02775", \
-            "0.03178, 0.02922, 0.02792, 0.0281, 0.02862, 0.02885", \
-            "0.03836, 0.0344, 0.03136, 0.03075, 0.03099, 0.03129" \
+            "0.01571, 0.02659, 0.02693, 0.02775, 0.02797, 0.0278", \
+            "0.02703, 0.02628, 0.02673, 0.02759, 0.028, 0.02788", \
+            "0.02789, 0.0266, 0.02655, 0.0273, 0.02779, 0.02778", \
+            "0.03429, 0.03103, 0.02884, 0.02879, 0.02923, 0.02942", \
+            "0.04516, 0.04033, 0.03518, 0.03369, 0.0337, 0.03392" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01673, 0.01764, 0.0184, 0.01919, 0.01956, 0.0199", \
-            "0.01726, 0.01713, 0.01785, 0.01866, 0.01894, 0.01911", \
-            "0.01837, 0.01775, 0.01787, 0.01856, 0.01903, 0.01931", \
-            "0.02761, 0.02462, 0.0229, 0.02265, 0.02297, 0.02329", \
-            "0.03999, 0.03525, 0.03132, 0.03009, 0.02993, 0.03011" \
+            "0.01671, 0.01781, 0.01861, 0.01945, 0.01956, 0.01965", \
+            "0.01763, 0.01726, 0.0177, 0.01854, 0.01936, 0.01957", \
+            "0.02037, 0.01904, 0.01852, 0.01887, 0.01944, 0.01979", \
+            "0.04047, 0.03616, 0.03219, 0.03035, 0.02985, 0.02995", \
+            "0.07044, 0.06426, 0.05582, 0.05135, 0.04913, 0.04838" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02298, 0.0289, 0.02936, 0.03008, 0.03005, 0.02986", \
-            "0.02909, 0.02838, 0.02899, 0.0298, 0.02992, 0.02968", \
-            "0.03029, 0.02913, 0.02913, 0.02985, 0.03024, 0.03019", \
-            "0.04053, 0.03692, 0.03443, 0.03414, 0.03447, 0.03463", \
-            "0.05332, 0.04822, 0.04309, 0.04162, 0.0415, 0.04166" \
+            "0.02241, 0.02903, 0.02955, 0.03037, 0.03035, 0.02989", \
+            "0.02919, 0.02842, 0.02885, 0.02964, 0.03018, 0.03001", \
+            "0.03178, 0.0301, 0.02952, 0.03003, 0.0305, 0.03049", \
+            "0.05021, 0.04598, 0.04195, 0.04084, 0.04065, 0.04061", \
+            "0.07899, 0.07313, 0.06462, 0.06064, 0.05928, 0.05887" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01997, 0.02965, 0.03016, 0.03092, 0.03124, 0.03131", \
-            "0.02962, 0.02955, 0.03014, 0.03084, 0.03127, 0.03148", \
-            "0.03028, 0.03013, 0.03074, 0.03152, 0.0318, 0.03201", \
-            "0.03305, 0.03281, 0.0333, 0.03408, 0.03457, 0.03479", \
-            "0.03723, 0.0368, 0.03712, 0.03785, 0.03841, 0.03864" \
+            "0.01982, 0.02974, 0.03028, 0.03092, 0.03139, 0.03179", \
+            "0.02966, 0.02957, 0.03021, 0.03091, 0.03127, 0.03147", \
+            "0.03041, 0.03025, 0.03084, 0.03161, 0.03209, 0.0323", \
+            "0.03446, 0.03418, 0.03461, 0.03535, 0.03589, 0.03613", \
+            "0.03952, 0.03905, 0.03929, 0.03998, 0.04054, 0.04085" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0124, 0.02293, 0.02327, 0.02405, 0.02446, 0.02484", \
-            "0.02331, 0.02256, 0.02303, 0.02379, 0.02421, 0.02443", \
-            "0.02363, 0.0228, 0.02327, 0.02411, 0.02449, 0.02469", \
-            "0.02602, 0.02515, 0.02552, 0.02635, 0.02686, 0.02708", \
-            "0.03017, 0.02917, 0.02936, 0.03014, 0.03072, 0.031" \
+            "0.01183, 0.02308, 0.02346, 0.0242, 0.02474, 0.02494", \
+            "0.02333, 0.02258, 0.02309, 0.02387, 0.02451, 0.02471", \
+            "0.02364, 0.02282, 0.02328, 0.02412, 0.02457, 0.02477", \
+            "0.02702, 0.0261, 0.02635, 0.02713, 0.02768, 0.02793", \
+            "0.03208, 0.03097, 0.03096, 0.03161, 0.03216, 0.03247" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01835, 0.02365, 0.02428, 0.02506, 0.0254, 0.02561", \
-            "0.02344, 0.02334, 0.024, 0.02475, 0.02511, 0.02529", \
-            "0.02433, 0.02394, 0.0243, 0.02504, 0.02541, 0.02566", \
-            "0.03033, 0.02871, 0.0281, 0.02836, 0.02877, 0.02904", \
-            "0.03861, 0.03603, 0.03422, 0.03397, 0.03417, 0.03437" \
+            "0.01826, 0.02378, 0.02445, 0.02519, 0.02547, 0.02572", \
+            "0.02364, 0.02341, 0.02396, 0.02472, 0.02532, 0.02552", \
+            "0.02539, 0.02464, 0.02468, 0.02524, 0.02577, 0.02604", \
+            "0.03746, 0.03517, 0.0334, 0.03285, 0.03287, 0.03304", \
+            "0.05498, 0.05166, 0.04756, 0.04566, 0.04484, 0.04462" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01769, 0.02592, 0.02632, 0.02706, 0.02725, 0.02735", \
-            "0.0262, 0.02547, 0.02601, 0.0268, 0.02707, 0.02706", \
-            "0.02696, 0.02596, 0.0262, 0.02698, 0.02736, 0.02744", \
-            "0.03328, 0.03104, 0.02998, 0.03024, 0.03066, 0.03085", \
-            "0.04175, 0.0387, 0.03623, 0.03588, 0.03611, 0.03633" \
+            "0.01712, 0.02605, 0.0265, 0.02729, 0.02755, 0.02741", \
+            "0.02626, 0.0255, 0.02597, 0.02675, 0.02734, 0.02736", \
+            "0.02771, 0.02646, 0.0264, 0.02708, 0.02754, 0.02763", \
+            "0.03862, 0.03604, 0.03415, 0.03399, 0.03417, 0.03427", \
+            "0.05553, 0.05205, 0.04779, 0.04613, 0.04572, 0.04567" \
           );
         }
       }
@@ -470,51 +470,51 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
     pin (A0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003046;
-      rise_capacitance : 0.00308;
-      rise_capacitance_range (0.002757, 0.003397);
-      fall_capacitance : 0.003012;
-      fall_capacitance_range (0.002691, 0.003332);
+      capacitance : 0.003043;
+      rise_capacitance : 0.003076;
+      rise_capacitance_range (0.002758, 0.003387);
+      fall_capacitance : 0.00301;
+      fall_capacitance_range (0.00269, 0.003329);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00172");
+          values ("-0.001718");
         }
         fall_power (scalar) {
-          values ("0.001745");
+          values ("0.001747");
         }
       }
     }
     pin (A1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003018;
-      rise_capacitance : 0.003052;
-      rise_capacitance_range (0.002674, 0.003425);
-      fall_capacitance : 0.002985;
-      fall_capacitance_range (0.002608, 0.00336);
+      capacitance : 0.003016;
+      rise_capacitance : 0.003049;
+      rise_capacitance_range (0.002675, 0.003417);
+      fall_capacitance : 0.002982;
+      fall_capacitance_range (0.002607, 0.003357);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002096");
+          values ("-0.002094");
         }
         fall_power (scalar) {
-          values ("0.002112");
+          values ("0.002114");
         }
       }
     }
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006374;
-      rise_capacitance : 0.006342;
-      rise_capacitance_range (0.005051, 0.007624);
-      fall_capacitance : 0.006405;
-      fall_capacitance_range (0.005226, 0.007624);
+      capacitance : 0.006381;
+      rise_capacitance : 0.006356;
+      rise_capacitance_range (0.005066, 0.007639);
+      fall_capacitance : 0.006406;
+      fall_capacitance_range (0.005231, 0.007625);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001019");
+          values ("-0.0009917");
         }
         fall_power (scalar) {
-          values ("0.008214");
+          values ("0.00823");
         }
       }
     }

@@ -104,44 +104,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1291, 0.137, 0.1585, 0.2048, 0.3031, 0.4663", \
-            "0.1586, 0.1666, 0.1882, 0.2346, 0.3337, 0.4978", \
-            "0.209, 0.217, 0.2386, 0.2852, 0.3843, 0.5497", \
-            "0.3076, 0.3156, 0.3373, 0.3838, 0.4828, 0.6464", \
-            "0.3857, 0.3938, 0.4155, 0.462, 0.5609, 0.725" \
+            "0.1328, 0.1407, 0.1622, 0.2085, 0.3071, 0.4707", \
+            "0.1679, 0.1759, 0.1975, 0.244, 0.3432, 0.508", \
+            "0.2398, 0.2478, 0.2694, 0.3159, 0.4148, 0.5792", \
+            "0.4256, 0.4337, 0.4554, 0.5018, 0.6006, 0.765", \
+            "0.5908, 0.5992, 0.6211, 0.6676, 0.7663, 0.9295" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01967, 0.02574, 0.0472, 0.1072, 0.2481, 0.4855", \
-            "0.0197, 0.02579, 0.04729, 0.1074, 0.2484, 0.4858", \
-            "0.01978, 0.0259, 0.04736, 0.1074, 0.2484, 0.4856", \
-            "0.02023, 0.02627, 0.04767, 0.1075, 0.2485, 0.4856", \
-            "0.02065, 0.02666, 0.04781, 0.1076, 0.2484, 0.4859" \
+            "0.0197, 0.02577, 0.04721, 0.1072, 0.248, 0.4855", \
+            "0.01971, 0.02586, 0.04734, 0.1073, 0.2484, 0.4859", \
+            "0.01992, 0.02606, 0.04749, 0.1075, 0.2484, 0.4859", \
+            "0.02074, 0.02679, 0.04795, 0.1075, 0.2484, 0.4858", \
+            "0.02214, 0.02804, 0.04875, 0.1079, 0.2484, 0.4857" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1287, 0.1361, 0.1549, 0.1904, 0.259, 0.3698", \
-            "0.1585, 0.1659, 0.1847, 0.2204, 0.2897, 0.4008", \
-            "0.2091, 0.2165, 0.2353, 0.271, 0.3403, 0.453", \
-            "0.3065, 0.3139, 0.3327, 0.3684, 0.4376, 0.5488", \
-            "0.3825, 0.3898, 0.4086, 0.4444, 0.5136, 0.6248" \
+            "0.1325, 0.1399, 0.1586, 0.1942, 0.2631, 0.3745", \
+            "0.1679, 0.1752, 0.1941, 0.2298, 0.2993, 0.4109", \
+            "0.2396, 0.2469, 0.2657, 0.3014, 0.3706, 0.4818", \
+            "0.4217, 0.429, 0.4478, 0.4835, 0.5527, 0.6648", \
+            "0.5819, 0.5891, 0.6077, 0.6433, 0.7124, 0.8232" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01909, 0.02397, 0.03937, 0.07768, 0.1657, 0.3166", \
-            "0.01908, 0.02396, 0.03939, 0.07778, 0.1661, 0.3168", \
-            "0.01909, 0.02396, 0.03941, 0.07783, 0.1658, 0.3171", \
-            "0.01914, 0.02407, 0.03945, 0.07791, 0.1659, 0.3171", \
-            "0.01907, 0.02399, 0.03953, 0.07803, 0.166, 0.317" \
+            "0.01909, 0.02397, 0.03938, 0.07768, 0.1657, 0.3167", \
+            "0.01909, 0.024, 0.03948, 0.07787, 0.166, 0.3167", \
+            "0.0191, 0.02402, 0.03949, 0.07784, 0.166, 0.3171", \
+            "0.01903, 0.02395, 0.03946, 0.078, 0.1662, 0.3168", \
+            "0.0188, 0.02368, 0.03922, 0.07777, 0.1662, 0.3172" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1298, 0.1375, 0.1585, 0.2043, 0.3025, 0.4657", \
-            "0.1586, 0.1663, 0.1875, 0.2335, 0.3328, 0.4961", \
-            "0.2058, 0.2135, 0.2346, 0.2807, 0.3801, 0.5464", \
-            "0.2861, 0.2939, 0.3149, 0.3609, 0.4601, 0.6251", \
-            "0.3392, 0.3469, 0.368, 0.414, 0.5129, 0.6773" \
+            "0.1325, 0.1402, 0.1613, 0.2072, 0.3057, 0.4698", \
+            "0.166, 0.1737, 0.1948, 0.2409, 0.3406, 0.5076", \
+            "0.2335, 0.2412, 0.2623, 0.3083, 0.4071, 0.5727", \
+            "0.3814, 0.3891, 0.4101, 0.4562, 0.5549, 0.7188", \
+            "0.4206, 0.4282, 0.4493, 0.4952, 0.594, 0.7586" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01831, 0.02443, 0.04615, 0.1067, 0.248, 0.4855", \
-            "0.0183, 0.02448, 0.04616, 0.1067, 0.2481, 0.4856", \
-            "0.01834, 0.02445, 0.04618, 0.1067, 0.2482, 0.4856", \
-            "0.01834, 0.02449, 0.04619, 0.1067, 0.2482, 0.4858", \
-            "0.0183, 0.02449, 0.04622, 0.1068, 0.2481, 0.4856" \
+            "0.01833, 0.02442, 0.04615, 0.1067, 0.248, 0.4855", \
+            "0.01834, 0.02447, 0.0462, 0.1068, 0.2482, 0.4858", \
+            "0.01831, 0.02447, 0.04621, 0.1068, 0.2482, 0.4858", \
+            "0.01835, 0.0245, 0.04625, 0.1068, 0.2482, 0.4856", \
+            "0.01832, 0.0245, 0.04624, 0.1067, 0.2482, 0.4858" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1336, 0.141, 0.1599, 0.1955, 0.2639, 0.3747", \
-            "0.1623, 0.1698, 0.1888, 0.2245, 0.2937, 0.4049", \
-            "0.2094, 0.2169, 0.2359, 0.2717, 0.3413, 0.4546", \
-            "0.2904, 0.2979, 0.3169, 0.3528, 0.422, 0.5344", \
-            "0.3446, 0.3521, 0.3712, 0.4071, 0.4762, 0.5881" \
+            "0.1363, 0.1438, 0.1627, 0.1984, 0.2671, 0.3787", \
+            "0.1697, 0.1772, 0.1962, 0.2319, 0.3018, 0.4154", \
+            "0.2373, 0.2448, 0.2638, 0.2996, 0.3686, 0.4807", \
+            "0.3872, 0.3947, 0.4138, 0.4497, 0.5187, 0.6302", \
+            "0.4298, 0.4375, 0.4567, 0.4927, 0.5618, 0.6735" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01983, 0.02464, 0.03983, 0.07787, 0.1658, 0.3167", \
-            "0.01984, 0.0247, 0.03989, 0.07808, 0.166, 0.317", \
-            "0.0199, 0.02477, 0.03998, 0.0781, 0.1659, 0.3172", \
-            "0.02015, 0.02503, 0.04022, 0.07828, 0.166, 0.3171", \
-            "0.02045, 0.02529, 0.04045, 0.07836, 0.1663, 0.3172" \
+            "0.01984, 0.02465, 0.03985, 0.07789, 0.1658, 0.3167", \
+            "0.01985, 0.0247, 0.03996, 0.07812, 0.166, 0.317", \
+            "0.02, 0.02487, 0.04011, 0.07819, 0.1661, 0.3169", \
+            "0.02047, 0.02532, 0.04046, 0.07826, 0.166, 0.3172", \
+            "0.02153, 0.02628, 0.04114, 0.07861, 0.1664, 0.3173" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1766, 0.1766, 0.1771, 0.1777, 0.1782, 0.1778", \
-            "0.1746, 0.1747, 0.175, 0.1756, 0.1768, 0.18", \
-            "0.1872, 0.1873, 0.1878, 0.1884, 0.1892, 0.1887", \
-            "0.2629, 0.263, 0.2634, 0.2641, 0.265, 0.266", \
-            "0.3732, 0.3733, 0.3736, 0.3743, 0.3748, 0.3761" \
+            "0.1767, 0.1767, 0.1772, 0.1779, 0.1784, 0.1781", \
+            "0.1745, 0.1746, 0.175, 0.1757, 0.1781, 0.1804", \
+            "0.1952, 0.1953, 0.1959, 0.1967, 0.1977, 0.1955", \
+            "0.35, 0.3504, 0.3517, 0.3539, 0.3556, 0.3567", \
+            "0.5825, 0.5827, 0.5837, 0.5856, 0.588, 0.5901" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1803, 0.1804, 0.1809, 0.1815, 0.1819, 0.1813", \
-            "0.1783, 0.1784, 0.1789, 0.1795, 0.1805, 0.1833", \
-            "0.1911, 0.1911, 0.1917, 0.1922, 0.1929, 0.1917", \
-            "0.2666, 0.2667, 0.2672, 0.2678, 0.2686, 0.2693", \
-            "0.3768, 0.3769, 0.3773, 0.378, 0.3785, 0.3788" \
+            "0.1804, 0.1804, 0.181, 0.1817, 0.1821, 0.1814", \
+            "0.1782, 0.1783, 0.1789, 0.1795, 0.1818, 0.1836", \
+            "0.1989, 0.1991, 0.1998, 0.2005, 0.2013, 0.1981", \
+            "0.3536, 0.354, 0.3554, 0.3576, 0.3592, 0.3601", \
+            "0.586, 0.5862, 0.5872, 0.5892, 0.5916, 0.5925" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006093;
-      rise_capacitance : 0.006092;
-      rise_capacitance_range (0.006092, 0.006092);
-      fall_capacitance : 0.006093;
-      fall_capacitance_range (0.006093, 0.006093);
+      capacitance : 0.006088;
+      rise_capacitance : 0.006091;
+      rise_capacitance_range (0.006088, 0.006093);
+      fall_capacitance : 0.006084;
+      fall_capacitance_range (0.006082, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07565, 0.00262, -0.07825", \
-            "0.1614, 0.0884, 0.006178", \
-            "0.2687, 0.1942, 0.112" \
+            "0.07802, -0.01624, -0.1673", \
+            "0.1917, 0.0959, -0.05814", \
+            "0.403, 0.3036, 0.1453" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05239, -0.03098, -0.1289", \
-            "0.1343, 0.05096, -0.04878", \
-            "0.2242, 0.1389, 0.03761" \
+            "0.05274, -0.05742, -0.2418", \
+            "0.1602, 0.04691, -0.1376", \
+            "0.3418, 0.2234, 0.03732" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03873, 0.02403, 0.09912", \
-            "-0.1224, -0.06092, 0.01617", \
-            "-0.2244, -0.1629, -0.08702" \
+            "-0.03902, 0.04034, 0.1856", \
+            "-0.1493, -0.06972, 0.07696", \
+            "-0.3438, -0.2668, -0.1203" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0106, 0.06334, 0.1581", \
-            "-0.09078, -0.01413, 0.07889", \
-            "-0.1715, -0.0978, -0.002789" \
+            "-0.008763, 0.08858, 0.2655", \
+            "-0.1099, -0.01407, 0.1625", \
+            "-0.2692, -0.1754, 0.00033" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006092;
-      rise_capacitance : 0.006092;
-      rise_capacitance_range (0.006092, 0.006092);
-      fall_capacitance : 0.006092;
-      fall_capacitance_range (0.006092, 0.006092);
+      capacitance : 0.006087;
+      rise_capacitance : 0.006089;
+      rise_capacitance_range (0.006086, 0.006093);
+      fall_capacitance : 0.006085;
+      fall_capacitance_range (0.006083, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05416, -0.0246, -0.1041", \
-            "0.1371, 0.05833, -0.02113", \
-            "0.2436, 0.1634, 0.08229" \
+            "0.05243, -0.04694, -0.1942", \
+            "0.1641, 0.06263, -0.0847", \
+            "0.3777, 0.2721, 0.1224" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05791, -0.008618, -0.06989", \
-            "0.1407, 0.0727, 0.009987", \
-            "0.2287, 0.1595, 0.09544" \
+            "0.0599, -0.02492, -0.1397", \
+            "0.1671, 0.08067, -0.03769", \
+            "0.3458, 0.2541, 0.1307" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01183, 0.05855, 0.1334", \
-            "-0.09371, -0.02334, 0.05036", \
-            "-0.1952, -0.1263, -0.05032" \
+            "-0.01048, 0.07882, 0.2191", \
+            "-0.1182, -0.02906, 0.1101", \
+            "-0.3132, -0.2257, -0.08975" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03141, 0.0283, 0.08732", \
-            "-0.1137, -0.05177, 0.009254", \
-            "-0.1961, -0.1342, -0.07427" \
+            "-0.03497, 0.04387, 0.1548", \
+            "-0.1371, -0.05866, 0.05448", \
+            "-0.298, -0.2199, -0.1063" \
           );
         }
       }
@@ -331,10 +331,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       clock : true;
       max_transition : 2.5074;
       capacitance : 0.0273;
-      rise_capacitance : 0.0273;
-      rise_capacitance_range (0.0273, 0.0273);
-      fall_capacitance : 0.0273;
-      fall_capacitance_range (0.0273, 0.0273);
+      rise_capacitance : 0.02731;
+      rise_capacitance_range (0.02731, 0.02731);
+      fall_capacitance : 0.02729;
+      fall_capacitance_range (0.02729, 0.0273);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -84,7 +84,7 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 11050;
+      value : 11040;
       when : "D0&D1&!CK";
     }
     leakage_power () {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3136, 0.3329, 0.3832, 0.4949, 0.7361, 1.139", \
-            "0.3493, 0.3679, 0.4184, 0.5308, 0.7728, 1.174", \
-            "0.4418, 0.4604, 0.511, 0.6235, 0.866, 1.267", \
-            "0.6463, 0.665, 0.7156, 0.8281, 1.071, 1.472", \
-            "0.8061, 0.8248, 0.8755, 0.988, 1.231, 1.632" \
+            "0.3189, 0.3379, 0.3881, 0.5, 0.7426, 1.145", \
+            "0.3665, 0.3851, 0.4356, 0.548, 0.7913, 1.192", \
+            "0.479, 0.4976, 0.5482, 0.6605, 0.9032, 1.304", \
+            "0.7866, 0.8054, 0.8561, 0.9685, 1.211, 1.612", \
+            "1.082, 1.101, 1.152, 1.264, 1.506, 1.907" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04529, 0.05918, 0.1106, 0.2569, 0.5981, 1.171", \
-            "0.04536, 0.05927, 0.1108, 0.2571, 0.5983, 1.17", \
-            "0.04548, 0.05933, 0.1108, 0.257, 0.5984, 1.171", \
-            "0.04587, 0.05973, 0.1112, 0.2574, 0.5985, 1.171", \
-            "0.04645, 0.06026, 0.1115, 0.2575, 0.5986, 1.171" \
+            "0.04527, 0.05911, 0.1106, 0.2568, 0.5982, 1.171", \
+            "0.04544, 0.05927, 0.1107, 0.2571, 0.5984, 1.171", \
+            "0.04554, 0.05943, 0.111, 0.2572, 0.5985, 1.171", \
+            "0.04646, 0.06026, 0.1114, 0.2575, 0.5987, 1.171", \
+            "0.0474, 0.06097, 0.1118, 0.2575, 0.5987, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3122, 0.3301, 0.3753, 0.4617, 0.6313, 0.9098", \
-            "0.3472, 0.3651, 0.4105, 0.4977, 0.6681, 0.9442", \
-            "0.4403, 0.4583, 0.5037, 0.5909, 0.7615, 1.038", \
-            "0.6445, 0.6625, 0.7079, 0.795, 0.9659, 1.242", \
-            "0.8016, 0.8196, 0.865, 0.9521, 1.123, 1.399" \
+            "0.3172, 0.3351, 0.3803, 0.4668, 0.6378, 0.9151", \
+            "0.3647, 0.3827, 0.428, 0.5152, 0.687, 0.9631", \
+            "0.4777, 0.4957, 0.541, 0.628, 0.7991, 1.075", \
+            "0.782, 0.8, 0.8454, 0.9325, 1.103, 1.379", \
+            "1.07, 1.088, 1.133, 1.221, 1.392, 1.668" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04651, 0.05791, 0.0945, 0.1869, 0.401, 0.7672", \
-            "0.04657, 0.05799, 0.09475, 0.187, 0.4013, 0.7672", \
-            "0.04654, 0.05798, 0.09475, 0.1874, 0.4012, 0.7672", \
-            "0.04662, 0.05804, 0.09475, 0.1873, 0.4012, 0.7673", \
-            "0.0467, 0.0581, 0.09474, 0.1872, 0.4013, 0.7673" \
+            "0.0465, 0.0579, 0.09453, 0.1869, 0.401, 0.7672", \
+            "0.04657, 0.05797, 0.09463, 0.1873, 0.4013, 0.7672", \
+            "0.04662, 0.05801, 0.09477, 0.1872, 0.4012, 0.7672", \
+            "0.04673, 0.05811, 0.0949, 0.1871, 0.4013, 0.7674", \
+            "0.04657, 0.05809, 0.09499, 0.1878, 0.4016, 0.7673" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3131, 0.3307, 0.3799, 0.4906, 0.7317, 1.135", \
-            "0.3469, 0.3648, 0.4142, 0.525, 0.7683, 1.169", \
-            "0.4393, 0.4572, 0.5065, 0.6181, 0.8601, 1.261", \
-            "0.6336, 0.6515, 0.7009, 0.8124, 1.055, 1.456", \
-            "0.774, 0.7919, 0.8413, 0.9527, 1.195, 1.596" \
+            "0.3163, 0.334, 0.3833, 0.4943, 0.7368, 1.139", \
+            "0.3585, 0.3764, 0.4258, 0.5375, 0.7804, 1.181", \
+            "0.4685, 0.4864, 0.5357, 0.6473, 0.8895, 1.29", \
+            "0.7635, 0.7814, 0.8307, 0.9421, 1.185, 1.585", \
+            "1.032, 1.05, 1.099, 1.211, 1.453, 1.854" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04219, 0.05616, 0.1083, 0.2558, 0.5978, 1.17", \
-            "0.04228, 0.05625, 0.1084, 0.256, 0.5981, 1.17", \
-            "0.04228, 0.05623, 0.1084, 0.256, 0.5981, 1.17", \
-            "0.04228, 0.05632, 0.1085, 0.256, 0.598, 1.171", \
-            "0.04231, 0.0563, 0.1085, 0.2561, 0.5981, 1.17" \
+            "0.04215, 0.05618, 0.1083, 0.2558, 0.5978, 1.17", \
+            "0.04228, 0.05616, 0.1085, 0.256, 0.5981, 1.17", \
+            "0.04217, 0.05616, 0.1085, 0.256, 0.5981, 1.17", \
+            "0.04231, 0.05622, 0.1085, 0.256, 0.5982, 1.171", \
+            "0.04234, 0.05644, 0.1086, 0.2561, 0.5983, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3252, 0.3433, 0.3889, 0.4753, 0.6447, 0.9224", \
-            "0.3592, 0.3774, 0.4231, 0.5097, 0.6813, 0.9573", \
-            "0.4511, 0.4694, 0.5151, 0.6024, 0.7732, 1.049", \
-            "0.6453, 0.6636, 0.7094, 0.7967, 0.9676, 1.244", \
-            "0.787, 0.8053, 0.8511, 0.9384, 1.109, 1.385" \
+            "0.3284, 0.3466, 0.3923, 0.479, 0.6498, 0.927", \
+            "0.3706, 0.3889, 0.4346, 0.522, 0.6935, 0.9695", \
+            "0.4802, 0.4984, 0.5442, 0.6315, 0.8023, 1.078", \
+            "0.7765, 0.7948, 0.8406, 0.9279, 1.099, 1.375", \
+            "1.049, 1.067, 1.113, 1.2, 1.371, 1.647" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04819, 0.05943, 0.09558, 0.1874, 0.4012, 0.7673", \
-            "0.04822, 0.05954, 0.09576, 0.1877, 0.4015, 0.7674", \
-            "0.04829, 0.05962, 0.09578, 0.1878, 0.4015, 0.7674", \
-            "0.04858, 0.05986, 0.09613, 0.188, 0.4015, 0.7674", \
-            "0.04894, 0.0602, 0.09634, 0.1882, 0.4017, 0.7674" \
+            "0.04819, 0.05947, 0.09557, 0.1874, 0.4013, 0.7673", \
+            "0.04827, 0.05958, 0.09567, 0.1875, 0.4016, 0.7675", \
+            "0.0484, 0.0597, 0.09579, 0.1876, 0.4016, 0.7676", \
+            "0.04891, 0.06021, 0.09625, 0.1879, 0.4016, 0.7677", \
+            "0.04944, 0.06074, 0.0968, 0.1883, 0.4018, 0.7677" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1025, 0.1153, 0.1157, 0.1161, 0.1166, 0.1171", \
-            "0.113, 0.1132, 0.1136, 0.1138, 0.1148, 0.1148", \
-            "0.1116, 0.1117, 0.112, 0.1124, 0.1121, 0.1123", \
-            "0.1176, 0.1178, 0.1181, 0.1186, 0.1188, 0.119", \
-            "0.1302, 0.1303, 0.1307, 0.1311, 0.1314, 0.1315" \
+            "0.1019, 0.1158, 0.1163, 0.1167, 0.1165, 0.1183", \
+            "0.1128, 0.1129, 0.1132, 0.1134, 0.1143, 0.1144", \
+            "0.1113, 0.1114, 0.1117, 0.1122, 0.113, 0.1131", \
+            "0.1219, 0.1222, 0.1229, 0.1235, 0.1237, 0.1239", \
+            "0.1493, 0.1496, 0.1503, 0.1513, 0.1517, 0.1519" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1097, 0.1177, 0.1181, 0.1186, 0.119, 0.1194", \
-            "0.1153, 0.1156, 0.1161, 0.1163, 0.1169, 0.117", \
-            "0.114, 0.1141, 0.1145, 0.1149, 0.1146, 0.1146", \
-            "0.12, 0.1202, 0.1206, 0.121, 0.1212, 0.1214", \
-            "0.1326, 0.1327, 0.1332, 0.1335, 0.1338, 0.1339" \
+            "0.1096, 0.1183, 0.1187, 0.1191, 0.1189, 0.1204", \
+            "0.1151, 0.1153, 0.1157, 0.1159, 0.1167, 0.1167", \
+            "0.1136, 0.1138, 0.1142, 0.1147, 0.1154, 0.1154", \
+            "0.1243, 0.1246, 0.1253, 0.1259, 0.1262, 0.1262", \
+            "0.1516, 0.1519, 0.1528, 0.1537, 0.1541, 0.1542" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005695;
-      rise_capacitance : 0.005695;
-      rise_capacitance_range (0.005695, 0.005695);
-      fall_capacitance : 0.005695;
-      fall_capacitance_range (0.005695, 0.005695);
+      capacitance : 0.00569;
+      rise_capacitance : 0.005689;
+      rise_capacitance_range (0.005688, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.00569, 0.005691);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1983, 0.06926, -0.106", \
-            "0.3331, 0.2028, 0.02957", \
-            "0.5562, 0.4279, 0.2516" \
+            "0.1997, 0.04951, -0.2006", \
+            "0.3644, 0.215, -0.03666", \
+            "0.7056, 0.5549, 0.2994" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1363, -0.001668, -0.2106", \
-            "0.2708, 0.1316, -0.07739", \
-            "0.4887, 0.3479, 0.1371" \
+            "0.1363, -0.034, -0.3414", \
+            "0.2947, 0.122, -0.1856", \
+            "0.6289, 0.4538, 0.1415" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08832, 0.0219, 0.1773", \
-            "-0.2199, -0.1119, 0.04352", \
-            "-0.4416, -0.3316, -0.1762" \
+            "-0.08873, 0.0356, 0.2649", \
+            "-0.2533, -0.1285, 0.1016", \
+            "-0.5725, -0.4511, -0.2211" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01352, 0.1047, 0.2996", \
-            "-0.1484, -0.02649, 0.1658", \
-            "-0.353, -0.2328, -0.04197" \
+            "-0.01397, 0.1335, 0.4263", \
+            "-0.1678, -0.02109, 0.2669", \
+            "-0.474, -0.3304, -0.04692" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005694;
-      rise_capacitance : 0.005694;
-      rise_capacitance_range (0.005694, 0.005694);
-      fall_capacitance : 0.005694;
-      fall_capacitance_range (0.005694, 0.005695);
+      capacitance : 0.005689;
+      rise_capacitance : 0.005688;
+      rise_capacitance_range (0.005686, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.005689, 0.00569);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1395, 0.006344, -0.1895", \
-            "0.2725, 0.1394, -0.05645", \
-            "0.493, 0.3582, 0.1608" \
+            "0.1415, -0.01603, -0.3098", \
+            "0.3064, 0.146, -0.1479", \
+            "0.643, 0.4821, 0.1851" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1522, 0.02792, -0.1309", \
-            "0.2849, 0.1606, 0.0006499", \
-            "0.5027, 0.3769, 0.2155" \
+            "0.1523, 0.01671, -0.2197", \
+            "0.3128, 0.1736, -0.06424", \
+            "0.6467, 0.5041, 0.26" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01275, 0.1034, 0.283", \
-            "-0.1466, -0.02758, 0.1506", \
-            "-0.3597, -0.242, -0.06383" \
+            "-0.01503, 0.1222, 0.3996", \
+            "-0.1749, -0.03609, 0.235", \
+            "-0.4935, -0.3578, -0.08813" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07487, 0.03467, 0.1852", \
-            "-0.2096, -0.09655, 0.05266", \
-            "-0.4195, -0.3044, -0.1552" \
+            "-0.07613, 0.04815, 0.2713", \
+            "-0.2326, -0.1086, 0.118", \
+            "-0.5442, -0.4208, -0.1923" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.02492;
-      rise_capacitance : 0.02492;
-      rise_capacitance_range (0.02492, 0.02492);
-      fall_capacitance : 0.02492;
-      fall_capacitance_range (0.02492, 0.02492);
+      capacitance : 0.02488;
+      rise_capacitance : 0.02488;
+      rise_capacitance_range (0.02488, 0.02488);
+      fall_capacitance : 0.02489;
+      fall_capacitance_range (0.02489, 0.02489);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -104,44 +104,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1963, 0.2081, 0.2404, 0.312, 0.4664, 0.7233", \
-            "0.2301, 0.2419, 0.2742, 0.346, 0.5004, 0.7568", \
-            "0.301, 0.3129, 0.3453, 0.4173, 0.5735, 0.8296", \
-            "0.4427, 0.4546, 0.487, 0.5591, 0.715, 0.9721", \
-            "0.5518, 0.5638, 0.5963, 0.6682, 0.8239, 1.081" \
+            "0.2008, 0.2126, 0.2448, 0.3165, 0.4715, 0.7289", \
+            "0.2429, 0.2547, 0.2871, 0.3591, 0.516, 0.7728", \
+            "0.3354, 0.3473, 0.3796, 0.4516, 0.6072, 0.8642", \
+            "0.5761, 0.5881, 0.6206, 0.6925, 0.8478, 1.105", \
+            "0.803, 0.8152, 0.8478, 0.9196, 1.075, 1.331" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02871, 0.0377, 0.07097, 0.1657, 0.3865, 0.7573", \
-            "0.02872, 0.03776, 0.07105, 0.1658, 0.3867, 0.7573", \
-            "0.02883, 0.03787, 0.07112, 0.1657, 0.3868, 0.7575", \
-            "0.0293, 0.03826, 0.07147, 0.166, 0.387, 0.7575", \
-            "0.02977, 0.03869, 0.07171, 0.1661, 0.3869, 0.7577" \
+            "0.0287, 0.03771, 0.07101, 0.1656, 0.3864, 0.7573", \
+            "0.02881, 0.03779, 0.07117, 0.1658, 0.3869, 0.7575", \
+            "0.02894, 0.03796, 0.07131, 0.1659, 0.387, 0.7575", \
+            "0.02981, 0.03867, 0.07171, 0.1661, 0.3868, 0.7575", \
+            "0.03083, 0.03955, 0.07215, 0.1661, 0.3868, 0.7576" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1966, 0.2079, 0.2362, 0.2895, 0.392, 0.5582", \
-            "0.2305, 0.2418, 0.2702, 0.3237, 0.4266, 0.5917", \
-            "0.3019, 0.3133, 0.3417, 0.3954, 0.5, 0.6655", \
-            "0.4426, 0.4539, 0.4823, 0.5359, 0.6399, 0.8063", \
-            "0.5492, 0.5605, 0.589, 0.6426, 0.7461, 0.9126" \
+            "0.2011, 0.2124, 0.2407, 0.2941, 0.3972, 0.5639", \
+            "0.2436, 0.2549, 0.2833, 0.337, 0.4421, 0.6081", \
+            "0.3361, 0.3474, 0.3758, 0.4293, 0.5331, 0.6995", \
+            "0.573, 0.5843, 0.6127, 0.6663, 0.7696, 0.9351", \
+            "0.7935, 0.8047, 0.833, 0.8866, 0.9902, 1.156" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02925, 0.03644, 0.05901, 0.1149, 0.2434, 0.4636", \
-            "0.02927, 0.03649, 0.05914, 0.1151, 0.2438, 0.4638", \
-            "0.02928, 0.03647, 0.05912, 0.1152, 0.2439, 0.4636", \
-            "0.02934, 0.03653, 0.05909, 0.1153, 0.2438, 0.4635", \
-            "0.0294, 0.03659, 0.05932, 0.1154, 0.2438, 0.4636" \
+            "0.02926, 0.03644, 0.05901, 0.115, 0.2433, 0.4635", \
+            "0.02929, 0.03649, 0.05915, 0.1152, 0.2438, 0.4637", \
+            "0.0293, 0.03651, 0.05918, 0.1152, 0.2438, 0.4639", \
+            "0.02935, 0.03659, 0.05924, 0.1155, 0.2438, 0.4639", \
+            "0.02904, 0.03632, 0.05904, 0.1154, 0.2442, 0.4642" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1969, 0.2083, 0.2399, 0.3109, 0.4652, 0.7218", \
-            "0.2295, 0.2409, 0.2726, 0.344, 0.4992, 0.7552", \
-            "0.3, 0.3114, 0.343, 0.4145, 0.5706, 0.8272", \
-            "0.4284, 0.4399, 0.4715, 0.5429, 0.6987, 0.9559", \
-            "0.5179, 0.5293, 0.5609, 0.6323, 0.788, 1.045" \
+            "0.1997, 0.2111, 0.2427, 0.3138, 0.4689, 0.7261", \
+            "0.2389, 0.2503, 0.282, 0.3533, 0.5099, 0.7686", \
+            "0.3283, 0.3397, 0.3713, 0.4426, 0.5985, 0.8547", \
+            "0.5532, 0.5646, 0.5963, 0.6675, 0.8233, 1.08", \
+            "0.7207, 0.7321, 0.7637, 0.835, 0.9904, 1.247" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02664, 0.03575, 0.06953, 0.165, 0.3862, 0.7573", \
-            "0.02669, 0.03581, 0.06955, 0.1651, 0.3865, 0.7573", \
-            "0.02662, 0.03577, 0.06964, 0.1651, 0.3864, 0.7574", \
-            "0.02669, 0.03581, 0.06963, 0.165, 0.3867, 0.7574", \
-            "0.02674, 0.03582, 0.06968, 0.1651, 0.3867, 0.7574" \
+            "0.02663, 0.03575, 0.06953, 0.1649, 0.3862, 0.7573", \
+            "0.02668, 0.03583, 0.06961, 0.165, 0.3867, 0.7574", \
+            "0.02667, 0.03582, 0.06957, 0.1651, 0.3867, 0.7575", \
+            "0.02675, 0.03585, 0.06968, 0.1651, 0.3867, 0.7574", \
+            "0.0268, 0.03594, 0.06975, 0.1651, 0.3867, 0.7575" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.205, 0.2164, 0.245, 0.2982, 0.4006, 0.5664", \
-            "0.2375, 0.249, 0.2776, 0.3312, 0.4346, 0.5993", \
-            "0.3077, 0.3192, 0.3478, 0.4015, 0.5059, 0.672", \
-            "0.4367, 0.4482, 0.4769, 0.5306, 0.6343, 0.8002", \
-            "0.5273, 0.5389, 0.5676, 0.6214, 0.7249, 0.8909" \
+            "0.2078, 0.2192, 0.2478, 0.3012, 0.4042, 0.5707", \
+            "0.2468, 0.2583, 0.2869, 0.3405, 0.4449, 0.6122", \
+            "0.336, 0.3475, 0.3762, 0.4298, 0.5335, 0.6987", \
+            "0.5629, 0.5745, 0.6032, 0.6568, 0.7604, 0.9261", \
+            "0.7341, 0.7456, 0.7744, 0.8282, 0.9316, 1.097" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03026, 0.03735, 0.05963, 0.1152, 0.2435, 0.4636", \
-            "0.03028, 0.03739, 0.05977, 0.1155, 0.244, 0.4639", \
-            "0.03036, 0.03747, 0.05981, 0.1155, 0.2439, 0.4638", \
-            "0.03062, 0.03773, 0.06002, 0.1155, 0.2437, 0.4636", \
-            "0.03088, 0.03799, 0.06024, 0.1158, 0.2441, 0.4639" \
+            "0.03025, 0.03735, 0.05962, 0.1152, 0.2435, 0.4636", \
+            "0.03032, 0.03743, 0.05981, 0.1153, 0.2435, 0.4637", \
+            "0.03043, 0.03755, 0.05991, 0.1155, 0.244, 0.4639", \
+            "0.03087, 0.03799, 0.06029, 0.1157, 0.2441, 0.4639", \
+            "0.03145, 0.03851, 0.06061, 0.116, 0.2442, 0.464" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1434, 0.1438, 0.1442, 0.1447, 0.146, 0.1434", \
-            "0.1406, 0.1407, 0.1409, 0.1416, 0.1382, 0.1403", \
-            "0.1415, 0.1417, 0.1421, 0.1427, 0.1431, 0.146", \
-            "0.1623, 0.1624, 0.1628, 0.1634, 0.1641, 0.164", \
-            "0.1968, 0.1969, 0.1973, 0.1979, 0.1986, 0.1982" \
+            "0.1437, 0.144, 0.1445, 0.1452, 0.1448, 0.1449", \
+            "0.1402, 0.1404, 0.1408, 0.1415, 0.1431, 0.1406", \
+            "0.1419, 0.142, 0.1424, 0.143, 0.1442, 0.1459", \
+            "0.1839, 0.1843, 0.1854, 0.1868, 0.1877, 0.1875", \
+            "0.2631, 0.2634, 0.2645, 0.2662, 0.2673, 0.2678" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1462, 0.1469, 0.1474, 0.1478, 0.1489, 0.1467", \
-            "0.1435, 0.1437, 0.1441, 0.1446, 0.1415, 0.1429", \
-            "0.1446, 0.1447, 0.1453, 0.1459, 0.1464, 0.1488", \
-            "0.1653, 0.1654, 0.166, 0.1665, 0.1671, 0.1672", \
-            "0.1997, 0.1999, 0.2004, 0.2009, 0.2016, 0.2011" \
+            "0.1465, 0.1471, 0.1477, 0.1483, 0.1479, 0.1479", \
+            "0.1432, 0.1434, 0.144, 0.1446, 0.1458, 0.1438", \
+            "0.1449, 0.1451, 0.1456, 0.1462, 0.147, 0.1481", \
+            "0.1869, 0.1873, 0.1886, 0.1899, 0.1907, 0.1907", \
+            "0.266, 0.2663, 0.2675, 0.2692, 0.2703, 0.2707" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005887;
-      rise_capacitance : 0.005886;
-      rise_capacitance_range (0.005886, 0.005887);
-      fall_capacitance : 0.005887;
-      fall_capacitance_range (0.005887, 0.005887);
+      capacitance : 0.005883;
+      rise_capacitance : 0.005882;
+      rise_capacitance_range (0.005877, 0.005886);
+      fall_capacitance : 0.005885;
+      fall_capacitance_range (0.005882, 0.005888);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1214, 0.02024, -0.09669", \
-            "0.2334, 0.1323, 0.01409", \
-            "0.388, 0.2868, 0.1675" \
+            "0.1222, 0.001153, -0.1939", \
+            "0.2632, 0.1416, -0.05537", \
+            "0.5343, 0.4109, 0.2089" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08191, -0.0297, -0.1727", \
-            "0.1941, 0.08078, -0.06222", \
-            "0.3375, 0.2229, 0.0784" \
+            "0.08087, -0.05957, -0.2993", \
+            "0.2172, 0.07433, -0.1652", \
+            "0.4797, 0.3332, 0.08962" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05696, 0.02916, 0.1359", \
-            "-0.1705, -0.08335, 0.02542", \
-            "-0.3205, -0.2334, -0.1258" \
+            "-0.0589, 0.04305, 0.2268", \
+            "-0.1973, -0.09348, 0.0895", \
+            "-0.4481, -0.3481, -0.1632" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01318, 0.08689, 0.2206", \
-            "-0.1218, -0.02282, 0.1109", \
-            "-0.2579, -0.1565, -0.02395" \
+            "-0.01213, 0.1135, 0.3433", \
+            "-0.1424, -0.01727, 0.209", \
+            "-0.3769, -0.2566, -0.03166" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005886;
-      rise_capacitance : 0.005886;
-      rise_capacitance_range (0.005886, 0.005886);
-      fall_capacitance : 0.005886;
-      fall_capacitance_range (0.005886, 0.005887);
+      capacitance : 0.005882;
+      rise_capacitance : 0.005881;
+      rise_capacitance_range (0.005877, 0.005885);
+      fall_capacitance : 0.005883;
+      fall_capacitance_range (0.005881, 0.005885);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08588, -0.02141, -0.1507", \
-            "0.1961, 0.08727, -0.04002", \
-            "0.348, 0.238, 0.1092" \
+            "0.08742, -0.04449, -0.2693", \
+            "0.2252, 0.09206, -0.1308", \
+            "0.4957, 0.361, 0.1352" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09111, -0.004325, -0.1063", \
-            "0.2023, 0.1052, 0.003207", \
-            "0.3454, 0.2471, 0.1435" \
+            "0.09158, -0.01953, -0.1987", \
+            "0.2258, 0.1132, -0.06778", \
+            "0.4879, 0.3704, 0.1821" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01268, 0.08351, 0.2021", \
-            "-0.1213, -0.02613, 0.09242", \
-            "-0.2671, -0.1719, -0.0546" \
+            "-0.01395, 0.103, 0.3146", \
+            "-0.1478, -0.03232, 0.1773", \
+            "-0.4, -0.286, -0.08021" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0481, 0.0399, 0.1361", \
-            "-0.1578, -0.06983, 0.02836", \
-            "-0.2941, -0.2041, -0.1072" \
+            "-0.04982, 0.05271, 0.2258", \
+            "-0.1806, -0.07824, 0.097", \
+            "-0.4201, -0.3176, -0.1423" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.02607;
-      rise_capacitance : 0.02607;
-      rise_capacitance_range (0.02607, 0.02607);
-      fall_capacitance : 0.02607;
-      fall_capacitance_range (0.02607, 0.02607);
+      capacitance : 0.02604;
+      rise_capacitance : 0.02605;
+      rise_capacitance_range (0.02604, 0.02605);
+      fall_capacitance : 0.02604;
+      fall_capacitance_range (0.02603, 0.02604);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

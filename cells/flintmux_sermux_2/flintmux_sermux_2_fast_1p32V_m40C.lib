@@ -104,44 +104,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1398, 0.1508, 0.1809, 0.2483, 0.3946, 0.6386", \
-            "0.1694, 0.1804, 0.2106, 0.2783, 0.4252, 0.6693", \
-            "0.2199, 0.2309, 0.2611, 0.3289, 0.4767, 0.7211", \
-            "0.3186, 0.3297, 0.3599, 0.4276, 0.575, 0.8193", \
-            "0.3969, 0.408, 0.4382, 0.5059, 0.6534, 0.8969" \
+            "0.1436, 0.1545, 0.1846, 0.252, 0.3989, 0.6429", \
+            "0.1787, 0.1897, 0.2199, 0.2876, 0.436, 0.6796", \
+            "0.2508, 0.2618, 0.292, 0.3597, 0.5077, 0.7508", \
+            "0.4369, 0.4479, 0.4781, 0.5457, 0.6931, 0.9373", \
+            "0.6026, 0.6138, 0.6442, 0.7117, 0.8588, 1.102" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02463, 0.03358, 0.06587, 0.1569, 0.3685, 0.7235", \
-            "0.02467, 0.03364, 0.06594, 0.157, 0.3687, 0.7236", \
-            "0.02478, 0.03374, 0.066, 0.1571, 0.3689, 0.7237", \
-            "0.02516, 0.0341, 0.06626, 0.1571, 0.3688, 0.7239", \
-            "0.02551, 0.03442, 0.06634, 0.1571, 0.3688, 0.7238" \
+            "0.02462, 0.03359, 0.06587, 0.1569, 0.3685, 0.7235", \
+            "0.02471, 0.03371, 0.066, 0.157, 0.3689, 0.7238", \
+            "0.0249, 0.03385, 0.06614, 0.157, 0.3689, 0.7237", \
+            "0.0256, 0.03447, 0.06644, 0.1571, 0.3688, 0.7238", \
+            "0.02678, 0.03548, 0.06703, 0.1572, 0.3686, 0.7237" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1387, 0.1484, 0.1726, 0.2189, 0.3096, 0.4573", \
-            "0.1685, 0.1782, 0.2025, 0.2492, 0.3401, 0.4879", \
-            "0.2191, 0.2288, 0.2531, 0.2998, 0.3917, 0.5397", \
-            "0.3168, 0.3265, 0.3508, 0.3974, 0.489, 0.6366", \
-            "0.393, 0.4027, 0.427, 0.4736, 0.5655, 0.7124" \
+            "0.1425, 0.1522, 0.1764, 0.2227, 0.314, 0.4618", \
+            "0.1779, 0.1876, 0.2118, 0.2585, 0.3512, 0.4979", \
+            "0.2497, 0.2594, 0.2837, 0.3302, 0.4227, 0.5688", \
+            "0.4323, 0.442, 0.4663, 0.5128, 0.6046, 0.7525", \
+            "0.5929, 0.6024, 0.6265, 0.673, 0.7643, 0.9114" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02405, 0.03046, 0.05071, 0.1015, 0.2195, 0.4211", \
-            "0.02406, 0.03052, 0.05084, 0.1018, 0.2196, 0.4214", \
-            "0.02407, 0.03053, 0.05076, 0.1018, 0.2199, 0.4213", \
-            "0.02413, 0.03052, 0.05078, 0.1018, 0.2196, 0.4214", \
-            "0.02412, 0.03056, 0.05094, 0.102, 0.2197, 0.4215" \
+            "0.02404, 0.03047, 0.0507, 0.1015, 0.2194, 0.4211", \
+            "0.02405, 0.03051, 0.05076, 0.1018, 0.2199, 0.4214", \
+            "0.02406, 0.03054, 0.05075, 0.1019, 0.2198, 0.4215", \
+            "0.02403, 0.03052, 0.05096, 0.102, 0.2197, 0.4214", \
+            "0.02379, 0.03027, 0.05061, 0.1019, 0.2202, 0.4217" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1402, 0.1509, 0.1806, 0.2479, 0.3946, 0.6387", \
-            "0.1691, 0.1798, 0.2096, 0.2773, 0.4248, 0.6687", \
-            "0.2163, 0.227, 0.2568, 0.3243, 0.4732, 0.7184", \
-            "0.2968, 0.3075, 0.3373, 0.4049, 0.5529, 0.7977", \
-            "0.35, 0.3607, 0.3905, 0.458, 0.6057, 0.8501" \
+            "0.1429, 0.1537, 0.1834, 0.2508, 0.3982, 0.6421", \
+            "0.1765, 0.1872, 0.217, 0.2848, 0.434, 0.6799", \
+            "0.244, 0.2548, 0.2845, 0.352, 0.5001, 0.745", \
+            "0.3922, 0.403, 0.4327, 0.5002, 0.6476, 0.8918", \
+            "0.4318, 0.4425, 0.4722, 0.5397, 0.6872, 0.9314" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02356, 0.03254, 0.06514, 0.1566, 0.3686, 0.7237", \
-            "0.02355, 0.03261, 0.06519, 0.1568, 0.369, 0.7239", \
-            "0.02361, 0.0326, 0.06515, 0.1567, 0.3689, 0.7239", \
-            "0.02357, 0.03264, 0.06524, 0.1568, 0.3689, 0.7239", \
-            "0.02364, 0.03263, 0.06521, 0.1568, 0.369, 0.7241" \
+            "0.02355, 0.03257, 0.06514, 0.1567, 0.3686, 0.7237", \
+            "0.02361, 0.03262, 0.06515, 0.1567, 0.369, 0.7239", \
+            "0.02358, 0.03258, 0.06524, 0.1568, 0.3689, 0.724", \
+            "0.02364, 0.03266, 0.06524, 0.1568, 0.369, 0.7241", \
+            "0.02363, 0.03264, 0.06529, 0.1568, 0.3689, 0.7241" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1437, 0.1535, 0.1777, 0.2238, 0.3142, 0.4615", \
-            "0.1724, 0.1822, 0.2066, 0.253, 0.3436, 0.4915", \
-            "0.2196, 0.2294, 0.2538, 0.3, 0.3923, 0.5408", \
-            "0.3006, 0.3105, 0.3349, 0.3814, 0.4728, 0.6211", \
-            "0.3548, 0.3647, 0.3891, 0.4356, 0.527, 0.6747" \
+            "0.1465, 0.1562, 0.1805, 0.2267, 0.3177, 0.465", \
+            "0.1799, 0.1897, 0.214, 0.2606, 0.3533, 0.502", \
+            "0.2476, 0.2574, 0.2817, 0.3281, 0.4195, 0.5673", \
+            "0.3975, 0.4073, 0.4318, 0.4782, 0.5694, 0.7168", \
+            "0.4404, 0.4503, 0.4749, 0.5215, 0.6128, 0.7602" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02501, 0.03139, 0.05149, 0.1022, 0.2199, 0.4215", \
-            "0.02503, 0.03144, 0.05161, 0.1024, 0.2203, 0.4216", \
-            "0.02512, 0.03152, 0.05167, 0.1024, 0.2204, 0.4218", \
-            "0.02537, 0.03177, 0.05186, 0.1026, 0.2204, 0.4217", \
-            "0.02561, 0.032, 0.05208, 0.1026, 0.2202, 0.4219" \
+            "0.02502, 0.0314, 0.05149, 0.1021, 0.22, 0.4217", \
+            "0.02506, 0.03149, 0.05167, 0.1022, 0.2202, 0.4216", \
+            "0.02522, 0.03161, 0.0517, 0.1023, 0.2204, 0.4217", \
+            "0.02563, 0.03203, 0.05208, 0.1026, 0.2202, 0.4219", \
+            "0.02654, 0.03282, 0.05251, 0.1029, 0.2205, 0.4219" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1826, 0.1827, 0.1834, 0.1842, 0.1852, 0.1843", \
-            "0.1806, 0.1807, 0.1812, 0.1821, 0.1798, 0.1865", \
-            "0.1932, 0.1934, 0.1941, 0.1948, 0.1964, 0.1953", \
-            "0.2688, 0.2689, 0.2695, 0.2704, 0.2703, 0.2751", \
-            "0.379, 0.3791, 0.3797, 0.3806, 0.3806, 0.3812" \
+            "0.1827, 0.1828, 0.1835, 0.1845, 0.1853, 0.1847", \
+            "0.1805, 0.1806, 0.1814, 0.1817, 0.184, 0.1861", \
+            "0.2012, 0.2014, 0.2022, 0.2033, 0.2047, 0.2008", \
+            "0.3562, 0.3567, 0.3585, 0.3609, 0.3631, 0.3632", \
+            "0.5885, 0.5888, 0.5902, 0.5927, 0.5952, 0.5969" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1871, 0.1871, 0.1878, 0.1884, 0.1889, 0.1881", \
-            "0.1851, 0.1851, 0.1857, 0.1865, 0.1834, 0.19", \
-            "0.1978, 0.1978, 0.1986, 0.1989, 0.2001, 0.1985", \
-            "0.2734, 0.2733, 0.2739, 0.2746, 0.2742, 0.2783", \
-            "0.3835, 0.3834, 0.384, 0.3847, 0.3843, 0.385" \
+            "0.1872, 0.1872, 0.1879, 0.1887, 0.1891, 0.188", \
+            "0.185, 0.185, 0.1858, 0.186, 0.1883, 0.1901", \
+            "0.2058, 0.2059, 0.2066, 0.2075, 0.2081, 0.2049", \
+            "0.3606, 0.361, 0.3628, 0.3651, 0.3669, 0.3667", \
+            "0.5928, 0.5929, 0.5944, 0.5968, 0.5991, 0.5999" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006093;
-      rise_capacitance : 0.006092;
-      rise_capacitance_range (0.006092, 0.006092);
-      fall_capacitance : 0.006093;
-      fall_capacitance_range (0.006093, 0.006093);
+      capacitance : 0.006088;
+      rise_capacitance : 0.006091;
+      rise_capacitance_range (0.006088, 0.006093);
+      fall_capacitance : 0.006084;
+      fall_capacitance_range (0.006082, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07754, 0.00358, -0.07684", \
-            "0.163, 0.08904, 0.007302", \
-            "0.2705, 0.195, 0.1123" \
+            "0.07788, -0.01585, -0.1674", \
+            "0.1908, 0.09652, -0.05767", \
+            "0.4036, 0.3053, 0.1469" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05392, -0.03121, -0.1301", \
-            "0.135, 0.04983, -0.05016", \
-            "0.2234, 0.1372, 0.03722" \
+            "0.04999, -0.05762, -0.2418", \
+            "0.1576, 0.04756, -0.1381", \
+            "0.3385, 0.2254, 0.03608" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03723, 0.0255, 0.09915", \
-            "-0.1217, -0.059, 0.01465", \
-            "-0.2231, -0.1604, -0.08672" \
+            "-0.03969, 0.04163, 0.1865", \
+            "-0.1495, -0.06802, 0.07814", \
+            "-0.3447, -0.2643, -0.1194" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.009442, 0.06719, 0.1595", \
-            "-0.08639, -0.01249, 0.08084", \
-            "-0.1678, -0.09386, -0.0005391" \
+            "-0.007571, 0.09233, 0.2678", \
+            "-0.1091, -0.01101, 0.1655", \
+            "-0.268, -0.1703, 0.00266" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006092;
-      rise_capacitance : 0.006092;
-      rise_capacitance_range (0.006092, 0.006092);
-      fall_capacitance : 0.006092;
-      fall_capacitance_range (0.006092, 0.006092);
+      capacitance : 0.006087;
+      rise_capacitance : 0.006089;
+      rise_capacitance_range (0.006086, 0.006093);
+      fall_capacitance : 0.006085;
+      fall_capacitance_range (0.006083, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0542, -0.02398, -0.1044", \
-            "0.1374, 0.05921, -0.01918", \
-            "0.2422, 0.164, 0.08402" \
+            "0.0562, -0.04624, -0.1931", \
+            "0.1655, 0.06214, -0.08267", \
+            "0.3788, 0.2738, 0.1248" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05856, -0.007287, -0.06932", \
-            "0.1406, 0.07334, 0.0113", \
-            "0.2306, 0.1615, 0.0977" \
+            "0.06051, -0.02394, -0.1387", \
+            "0.1681, 0.08116, -0.037", \
+            "0.3493, 0.2546, 0.1318" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01058, 0.06142, 0.1334", \
-            "-0.09226, -0.02162, 0.05161", \
-            "-0.1927, -0.1232, -0.04801" \
+            "-0.01066, 0.0798, 0.2204", \
+            "-0.1179, -0.02755, 0.1119", \
+            "-0.3113, -0.2236, -0.08572" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03236, 0.02893, 0.08679", \
-            "-0.1126, -0.05135, 0.008881", \
-            "-0.1955, -0.1322, -0.07321" \
+            "-0.03285, 0.04503, 0.1559", \
+            "-0.1366, -0.05724, 0.05563", \
+            "-0.2967, -0.2198, -0.1053" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.0273;
-      rise_capacitance : 0.0273;
-      rise_capacitance_range (0.0273, 0.0273);
+      capacitance : 0.02731;
+      rise_capacitance : 0.02731;
+      rise_capacitance_range (0.02731, 0.02732);
       fall_capacitance : 0.0273;
-      fall_capacitance_range (0.0273, 0.0273);
+      fall_capacitance_range (0.02729, 0.0273);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

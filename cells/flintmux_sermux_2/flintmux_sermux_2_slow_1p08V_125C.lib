@@ -104,44 +104,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.3373, 0.3652, 0.436, 0.5997, 0.961, 1.561", \
-            "0.3748, 0.4003, 0.4714, 0.6363, 0.9966, 1.596", \
-            "0.4674, 0.493, 0.5641, 0.7292, 1.09, 1.69", \
-            "0.6722, 0.6978, 0.769, 0.9338, 1.295, 1.895", \
-            "0.8321, 0.8578, 0.9291, 1.094, 1.455, 2.055" \
+            "0.3432, 0.3702, 0.4411, 0.6053, 0.9671, 1.567", \
+            "0.3921, 0.4176, 0.4887, 0.6537, 1.015, 1.615", \
+            "0.5047, 0.5303, 0.6015, 0.7662, 1.127, 1.727", \
+            "0.8128, 0.8385, 0.9097, 1.075, 1.436, 2.035", \
+            "1.109, 1.134, 1.206, 1.37, 1.732, 2.331" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0571, 0.07765, 0.1554, 0.3772, 0.8897, 1.747", \
-            "0.05722, 0.07778, 0.1557, 0.3774, 0.89, 1.747", \
-            "0.05727, 0.07784, 0.1557, 0.3776, 0.8901, 1.747", \
-            "0.05767, 0.0782, 0.1559, 0.3778, 0.8901, 1.747", \
-            "0.0582, 0.0787, 0.1563, 0.3778, 0.8902, 1.747" \
+            "0.05708, 0.07765, 0.1555, 0.3772, 0.8899, 1.747", \
+            "0.05725, 0.07783, 0.1557, 0.3775, 0.8902, 1.747", \
+            "0.05743, 0.07801, 0.1559, 0.3777, 0.89, 1.747", \
+            "0.05825, 0.07872, 0.1562, 0.3778, 0.8903, 1.747", \
+            "0.05902, 0.0793, 0.1565, 0.3778, 0.8903, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.3373, 0.3606, 0.4187, 0.5312, 0.7572, 1.126", \
-            "0.3723, 0.3958, 0.4542, 0.568, 0.793, 1.161", \
-            "0.4655, 0.4889, 0.5473, 0.6611, 0.8867, 1.254", \
-            "0.67, 0.6934, 0.7518, 0.8654, 1.091, 1.459", \
-            "0.8275, 0.851, 0.9093, 1.023, 1.249, 1.616" \
+            "0.3423, 0.3656, 0.4238, 0.5369, 0.7634, 1.132", \
+            "0.3899, 0.4133, 0.4716, 0.5857, 0.8119, 1.18", \
+            "0.5029, 0.5264, 0.5847, 0.6983, 0.9241, 1.292", \
+            "0.808, 0.8315, 0.8898, 1.003, 1.229, 1.597", \
+            "1.097, 1.12, 1.179, 1.292, 1.518, 1.886" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05852, 0.07348, 0.1215, 0.2444, 0.5312, 1.02", \
-            "0.05866, 0.07356, 0.1217, 0.2449, 0.5312, 1.02", \
-            "0.05863, 0.07362, 0.1217, 0.245, 0.5313, 1.02", \
-            "0.05869, 0.07366, 0.1218, 0.2449, 0.5314, 1.02", \
-            "0.05871, 0.07357, 0.1218, 0.2449, 0.5312, 1.021" \
+            "0.05853, 0.07347, 0.1215, 0.2444, 0.5313, 1.02", \
+            "0.05865, 0.0736, 0.1216, 0.245, 0.5314, 1.02", \
+            "0.05862, 0.07358, 0.1216, 0.245, 0.5314, 1.021", \
+            "0.0588, 0.07362, 0.1219, 0.2451, 0.5313, 1.02", \
+            "0.05875, 0.07384, 0.1221, 0.2453, 0.5314, 1.021" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.338, 0.3625, 0.4323, 0.596, 0.9577, 1.56", \
-            "0.3719, 0.3967, 0.4668, 0.6314, 0.9937, 1.594", \
-            "0.4642, 0.4891, 0.5592, 0.724, 1.086, 1.686", \
-            "0.6587, 0.6836, 0.7537, 0.9184, 1.28, 1.881", \
-            "0.7993, 0.8242, 0.8944, 1.059, 1.42, 2.021" \
+            "0.3412, 0.3658, 0.4358, 0.6002, 0.9633, 1.564", \
+            "0.3834, 0.4083, 0.4784, 0.6436, 1.006, 1.606", \
+            "0.4935, 0.5183, 0.5885, 0.7531, 1.115, 1.715", \
+            "0.7889, 0.8138, 0.8839, 1.049, 1.41, 2.011", \
+            "1.058, 1.083, 1.153, 1.318, 1.679, 2.28" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05454, 0.07526, 0.154, 0.377, 0.89, 1.747", \
-            "0.0546, 0.07538, 0.1541, 0.3773, 0.8902, 1.747", \
-            "0.05459, 0.07532, 0.1541, 0.3773, 0.8902, 1.748", \
-            "0.05459, 0.07543, 0.1541, 0.3773, 0.8902, 1.747", \
-            "0.05473, 0.0754, 0.1543, 0.3774, 0.8902, 1.747" \
+            "0.05452, 0.07522, 0.154, 0.377, 0.89, 1.747", \
+            "0.05454, 0.0754, 0.154, 0.3773, 0.8903, 1.747", \
+            "0.0546, 0.07531, 0.1542, 0.3773, 0.8903, 1.747", \
+            "0.05463, 0.07538, 0.1541, 0.3774, 0.8905, 1.747", \
+            "0.05471, 0.07543, 0.1542, 0.3774, 0.8906, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.3503, 0.3741, 0.4323, 0.5443, 0.7693, 1.138", \
-            "0.3846, 0.4083, 0.4667, 0.5799, 0.8053, 1.173", \
-            "0.4766, 0.5004, 0.5589, 0.6723, 0.8973, 1.265", \
-            "0.671, 0.6947, 0.7533, 0.8666, 1.092, 1.459", \
-            "0.8127, 0.8365, 0.8951, 1.008, 1.233, 1.601" \
+            "0.3537, 0.3775, 0.4358, 0.5485, 0.7748, 1.143", \
+            "0.3961, 0.4198, 0.4783, 0.5918, 0.8176, 1.185", \
+            "0.5057, 0.5295, 0.588, 0.7012, 0.9265, 1.294", \
+            "0.8023, 0.8261, 0.8847, 0.9979, 1.223, 1.591", \
+            "1.075, 1.099, 1.157, 1.271, 1.496, 1.863" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06091, 0.07565, 0.1234, 0.2459, 0.5324, 1.022", \
-            "0.06101, 0.07576, 0.1236, 0.2462, 0.5326, 1.022", \
-            "0.06105, 0.07585, 0.1236, 0.2461, 0.5325, 1.022", \
-            "0.06137, 0.07617, 0.1239, 0.2462, 0.5327, 1.022", \
-            "0.06168, 0.07648, 0.1242, 0.2466, 0.5327, 1.022" \
+            "0.06091, 0.07572, 0.1234, 0.2459, 0.5325, 1.022", \
+            "0.06104, 0.07579, 0.1235, 0.2461, 0.5325, 1.022", \
+            "0.06117, 0.07596, 0.1238, 0.2462, 0.5326, 1.022", \
+            "0.06163, 0.07642, 0.1241, 0.2464, 0.5327, 1.022", \
+            "0.06214, 0.07691, 0.1246, 0.2465, 0.5328, 1.022" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09936, 0.1193, 0.1198, 0.1203, 0.1198, 0.1213", \
-            "0.1169, 0.1171, 0.1177, 0.1186, 0.119, 0.1191", \
-            "0.1154, 0.1157, 0.1162, 0.1163, 0.1167, 0.1165", \
-            "0.1215, 0.1217, 0.1222, 0.1226, 0.1231, 0.1231", \
-            "0.134, 0.1342, 0.1347, 0.1353, 0.1354, 0.1358" \
+            "0.098, 0.1198, 0.1204, 0.1208, 0.1211, 0.1215", \
+            "0.1166, 0.1168, 0.1174, 0.1181, 0.1184, 0.1187", \
+            "0.1151, 0.1153, 0.1158, 0.1164, 0.1173, 0.1177", \
+            "0.1259, 0.1263, 0.127, 0.1276, 0.1279, 0.128", \
+            "0.1533, 0.1537, 0.1546, 0.1556, 0.156, 0.1561" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1043, 0.122, 0.1226, 0.123, 0.1224, 0.1237", \
-            "0.1195, 0.1199, 0.1205, 0.1212, 0.1214, 0.1213", \
-            "0.1181, 0.1184, 0.119, 0.119, 0.1193, 0.119", \
-            "0.1242, 0.1244, 0.125, 0.1253, 0.1258, 0.1256", \
-            "0.1368, 0.137, 0.1375, 0.1379, 0.1379, 0.1382" \
+            "0.1033, 0.1226, 0.1232, 0.1236, 0.1236, 0.1237", \
+            "0.1192, 0.1196, 0.1202, 0.1209, 0.121, 0.1211", \
+            "0.1178, 0.1181, 0.1186, 0.1192, 0.1198, 0.1202", \
+            "0.1287, 0.129, 0.1298, 0.1303, 0.1305, 0.1306", \
+            "0.156, 0.1564, 0.1574, 0.1582, 0.1586, 0.1586" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005695;
-      rise_capacitance : 0.005695;
-      rise_capacitance_range (0.005695, 0.005695);
-      fall_capacitance : 0.005695;
-      fall_capacitance_range (0.005695, 0.005695);
+      capacitance : 0.00569;
+      rise_capacitance : 0.005689;
+      rise_capacitance_range (0.005688, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.00569, 0.005691);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2023, 0.07321, -0.1026", \
-            "0.3375, 0.2069, 0.03105", \
-            "0.5605, 0.4318, 0.2542" \
+            "0.2035, 0.05374, -0.1978", \
+            "0.3682, 0.2175, -0.03239", \
+            "0.7106, 0.5585, 0.3018" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1346, -0.002414, -0.2113", \
-            "0.2683, 0.1298, -0.07806", \
-            "0.4859, 0.3462, 0.1364" \
+            "0.1329, -0.03521, -0.3427", \
+            "0.2909, 0.1215, -0.1862", \
+            "0.6255, 0.4516, 0.1408" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08714, 0.02275, 0.1787", \
-            "-0.2203, -0.1117, 0.04419", \
-            "-0.4411, -0.3305, -0.1746" \
+            "-0.08817, 0.03722, 0.267", \
+            "-0.2525, -0.1253, 0.1039", \
+            "-0.5736, -0.4485, -0.2175" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.00856, 0.11, 0.3062", \
-            "-0.1421, -0.02155, 0.1721", \
-            "-0.3447, -0.226, -0.03425" \
+            "-0.009038, 0.14, 0.4335", \
+            "-0.1629, -0.01486, 0.2735", \
+            "-0.4672, -0.3213, -0.0383" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005694;
-      rise_capacitance : 0.005694;
-      rise_capacitance_range (0.005694, 0.005694);
-      fall_capacitance : 0.005694;
-      fall_capacitance_range (0.005694, 0.005695);
+      capacitance : 0.005689;
+      rise_capacitance : 0.005688;
+      rise_capacitance_range (0.005686, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.005689, 0.00569);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1414, 0.008437, -0.1873", \
-            "0.2755, 0.1412, -0.05454", \
-            "0.4951, 0.3598, 0.1629" \
+            "0.1436, -0.01363, -0.3078", \
+            "0.3083, 0.1484, -0.1459", \
+            "0.6454, 0.4848, 0.1875" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1538, 0.03216, -0.1287", \
-            "0.2895, 0.1648, 0.003964", \
-            "0.5069, 0.3809, 0.2187" \
+            "0.156, 0.0191, -0.215", \
+            "0.3151, 0.1757, -0.06141", \
+            "0.6485, 0.5067, 0.2623" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.009079, 0.1075, 0.2874", \
-            "-0.1437, -0.02407, 0.1559", \
-            "-0.3558, -0.2375, -0.05904" \
+            "-0.01237, 0.1263, 0.4047", \
+            "-0.1708, -0.03316, 0.2405", \
+            "-0.4886, -0.352, -0.0839" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07317, 0.03625, 0.187", \
-            "-0.2079, -0.09473, 0.05465", \
-            "-0.4173, -0.3042, -0.1525" \
+            "-0.07484, 0.04784, 0.2733", \
+            "-0.2301, -0.1066, 0.1192", \
+            "-0.5402, -0.4165, -0.1908" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.02492;
-      rise_capacitance : 0.02492;
-      rise_capacitance_range (0.02492, 0.02492);
-      fall_capacitance : 0.02492;
-      fall_capacitance_range (0.02492, 0.02492);
+      capacitance : 0.02488;
+      rise_capacitance : 0.02488;
+      rise_capacitance_range (0.02488, 0.02488);
+      fall_capacitance : 0.02489;
+      fall_capacitance_range (0.02489, 0.02489);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

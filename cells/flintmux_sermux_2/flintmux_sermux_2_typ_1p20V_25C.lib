@@ -104,44 +104,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2121, 0.2285, 0.2738, 0.3787, 0.6096, 0.9928", \
-            "0.246, 0.2623, 0.3078, 0.4129, 0.6436, 1.026", \
-            "0.3171, 0.3334, 0.379, 0.4846, 0.7166, 1.1", \
-            "0.4589, 0.4753, 0.5209, 0.6264, 0.857, 1.242", \
-            "0.5682, 0.5846, 0.6302, 0.7357, 0.968, 1.351" \
+            "0.2166, 0.2329, 0.2784, 0.3834, 0.6146, 0.9987", \
+            "0.2589, 0.2752, 0.3207, 0.4262, 0.6595, 1.043", \
+            "0.3515, 0.3678, 0.4134, 0.5188, 0.7512, 1.135", \
+            "0.5927, 0.6091, 0.6546, 0.7602, 0.9915, 1.374", \
+            "0.8199, 0.8364, 0.882, 0.9873, 1.219, 1.602" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03603, 0.0494, 0.09979, 0.2433, 0.5748, 1.129", \
-            "0.0361, 0.04947, 0.09993, 0.2434, 0.5752, 1.129", \
-            "0.03618, 0.04957, 0.1, 0.2435, 0.5751, 1.129", \
-            "0.03658, 0.04994, 0.1002, 0.2435, 0.5751, 1.129", \
-            "0.037, 0.05032, 0.1004, 0.2437, 0.5754, 1.129" \
+            "0.03602, 0.04941, 0.09979, 0.2432, 0.5748, 1.13", \
+            "0.03616, 0.04953, 0.09993, 0.2433, 0.5751, 1.129", \
+            "0.03631, 0.0497, 0.1001, 0.2434, 0.5751, 1.129", \
+            "0.03708, 0.05031, 0.1004, 0.2436, 0.5753, 1.13", \
+            "0.03796, 0.05105, 0.1007, 0.2436, 0.5751, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2127, 0.2274, 0.2639, 0.3332, 0.4694, 0.6897", \
-            "0.2465, 0.2614, 0.2979, 0.3676, 0.5032, 0.7224", \
-            "0.318, 0.3329, 0.3695, 0.4395, 0.5771, 0.7972", \
-            "0.4589, 0.4738, 0.5103, 0.5802, 0.7153, 0.9381", \
-            "0.5659, 0.5808, 0.6174, 0.6872, 0.8246, 1.044" \
+            "0.2172, 0.2319, 0.2685, 0.3379, 0.4745, 0.6956", \
+            "0.2596, 0.2745, 0.311, 0.3809, 0.5197, 0.7397", \
+            "0.3523, 0.3671, 0.4037, 0.4734, 0.6113, 0.8314", \
+            "0.5898, 0.6046, 0.6412, 0.7111, 0.8473, 1.067", \
+            "0.8108, 0.8256, 0.8621, 0.9319, 1.068, 1.289" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03695, 0.04635, 0.07596, 0.1502, 0.3222, 0.6167", \
-            "0.03698, 0.04643, 0.07603, 0.1505, 0.3223, 0.6165", \
-            "0.03703, 0.04639, 0.07602, 0.1506, 0.3227, 0.6166", \
-            "0.03702, 0.04647, 0.07604, 0.1503, 0.3224, 0.6165", \
-            "0.03714, 0.04651, 0.07613, 0.1506, 0.3228, 0.6167" \
+            "0.03695, 0.04635, 0.07596, 0.1502, 0.3221, 0.6167", \
+            "0.03702, 0.04645, 0.07615, 0.1503, 0.3225, 0.6165", \
+            "0.037, 0.04642, 0.07613, 0.1503, 0.3225, 0.6165", \
+            "0.03713, 0.04659, 0.07637, 0.1508, 0.3225, 0.6166", \
+            "0.03683, 0.04638, 0.0762, 0.1509, 0.3228, 0.6168" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2124, 0.2282, 0.273, 0.3779, 0.609, 0.9963", \
-            "0.2449, 0.2609, 0.3058, 0.4111, 0.6425, 1.026", \
-            "0.3154, 0.3313, 0.3763, 0.4819, 0.7149, 1.099", \
-            "0.4441, 0.46, 0.5049, 0.6103, 0.8433, 1.227", \
-            "0.5337, 0.5496, 0.5945, 0.6998, 0.9323, 1.316" \
+            "0.2151, 0.231, 0.2758, 0.3809, 0.6129, 0.9973", \
+            "0.2543, 0.2702, 0.3152, 0.4207, 0.6555, 1.039", \
+            "0.3438, 0.3597, 0.4046, 0.5099, 0.7419, 1.126", \
+            "0.5691, 0.585, 0.63, 0.7351, 0.9675, 1.351", \
+            "0.737, 0.7529, 0.7978, 0.9031, 1.135, 1.519" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03433, 0.04785, 0.09882, 0.2431, 0.575, 1.13", \
-            "0.03434, 0.04786, 0.09892, 0.2433, 0.5754, 1.13", \
-            "0.03443, 0.04785, 0.09883, 0.2433, 0.5752, 1.13", \
-            "0.0344, 0.04792, 0.09897, 0.2431, 0.5755, 1.13", \
-            "0.03439, 0.04797, 0.09898, 0.2433, 0.5754, 1.13" \
+            "0.03432, 0.04785, 0.0988, 0.2431, 0.575, 1.13", \
+            "0.03442, 0.04788, 0.09888, 0.2432, 0.5752, 1.13", \
+            "0.03444, 0.04788, 0.09893, 0.2433, 0.5754, 1.13", \
+            "0.03444, 0.04796, 0.09893, 0.2433, 0.5755, 1.13", \
+            "0.03454, 0.04805, 0.099, 0.2433, 0.5753, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2212, 0.2361, 0.2726, 0.3416, 0.477, 0.7002", \
-            "0.2537, 0.2687, 0.3053, 0.3747, 0.5103, 0.7302", \
-            "0.3239, 0.3389, 0.3756, 0.4454, 0.5831, 0.8031", \
-            "0.453, 0.468, 0.5047, 0.5743, 0.7114, 0.9313", \
-            "0.5437, 0.5587, 0.5955, 0.6651, 0.8017, 1.022" \
+            "0.2239, 0.2389, 0.2754, 0.3446, 0.4809, 0.7019", \
+            "0.263, 0.278, 0.3146, 0.3843, 0.5232, 0.7431", \
+            "0.3523, 0.3673, 0.404, 0.4734, 0.6096, 0.8296", \
+            "0.5794, 0.5944, 0.6312, 0.7006, 0.8372, 1.057", \
+            "0.7505, 0.7656, 0.8024, 0.8721, 1.009, 1.229" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03837, 0.04771, 0.07709, 0.1511, 0.3229, 0.6173", \
-            "0.03839, 0.04775, 0.07718, 0.1514, 0.3233, 0.6172", \
-            "0.03849, 0.04783, 0.07729, 0.1513, 0.3234, 0.6174", \
-            "0.03874, 0.04808, 0.07754, 0.1516, 0.3232, 0.6173", \
-            "0.03899, 0.04833, 0.07776, 0.1514, 0.3234, 0.6173" \
+            "0.03836, 0.0477, 0.07712, 0.1511, 0.3229, 0.6173", \
+            "0.03842, 0.04781, 0.07732, 0.1512, 0.3235, 0.6173", \
+            "0.03858, 0.04792, 0.07744, 0.1513, 0.3234, 0.6174", \
+            "0.039, 0.04832, 0.0777, 0.1517, 0.3233, 0.6174", \
+            "0.03944, 0.04872, 0.07798, 0.1519, 0.3235, 0.6175" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1479, 0.1487, 0.1494, 0.15, 0.1505, 0.1498", \
-            "0.1453, 0.1455, 0.1461, 0.146, 0.1454, 0.1461", \
-            "0.1463, 0.1465, 0.1472, 0.1486, 0.1512, 0.1513", \
-            "0.167, 0.1672, 0.1679, 0.1686, 0.1685, 0.1685", \
-            "0.2015, 0.2017, 0.2023, 0.2031, 0.2037, 0.2041" \
+            "0.1481, 0.149, 0.1497, 0.1504, 0.1516, 0.1499", \
+            "0.145, 0.1452, 0.1458, 0.1475, 0.1458, 0.1459", \
+            "0.1467, 0.1469, 0.1475, 0.1485, 0.1508, 0.151", \
+            "0.1889, 0.1895, 0.1908, 0.1921, 0.1926, 0.193", \
+            "0.268, 0.2684, 0.2699, 0.2717, 0.2728, 0.2734" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1507, 0.1522, 0.1531, 0.1535, 0.1538, 0.1523", \
-            "0.1488, 0.1491, 0.1497, 0.1495, 0.1485, 0.1488", \
-            "0.1499, 0.1501, 0.1508, 0.1521, 0.1543, 0.1543", \
-            "0.1706, 0.1708, 0.1715, 0.172, 0.1713, 0.1717", \
-            "0.205, 0.2052, 0.2059, 0.2064, 0.2071, 0.207" \
+            "0.1509, 0.1526, 0.1534, 0.1539, 0.1546, 0.1528", \
+            "0.1485, 0.1488, 0.1495, 0.1508, 0.1493, 0.1491", \
+            "0.1502, 0.1505, 0.1512, 0.152, 0.1534, 0.1534", \
+            "0.1924, 0.193, 0.1944, 0.1955, 0.196, 0.1964", \
+            "0.2714, 0.2719, 0.2733, 0.2751, 0.276, 0.2766" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005887;
-      rise_capacitance : 0.005886;
-      rise_capacitance_range (0.005886, 0.005887);
-      fall_capacitance : 0.005887;
-      fall_capacitance_range (0.005887, 0.005887);
+      capacitance : 0.005883;
+      rise_capacitance : 0.005882;
+      rise_capacitance_range (0.005877, 0.005886);
+      fall_capacitance : 0.005885;
+      fall_capacitance_range (0.005882, 0.005888);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1252, 0.02233, -0.09501", \
-            "0.2354, 0.1352, 0.01625", \
-            "0.3913, 0.2894, 0.1694" \
+            "0.1258, 0.003175, -0.1923", \
+            "0.2659, 0.1428, -0.05366", \
+            "0.5399, 0.4148, 0.2107" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08036, -0.03049, -0.1717", \
-            "0.1927, 0.08005, -0.06255", \
-            "0.3359, 0.222, 0.07795" \
+            "0.07986, -0.06036, -0.2991", \
+            "0.2147, 0.07335, -0.1662", \
+            "0.4768, 0.3323, 0.08903" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05778, 0.03022, 0.1367", \
-            "-0.1693, -0.08274, 0.02575", \
-            "-0.3199, -0.2313, -0.1244" \
+            "-0.05901, 0.04459, 0.2278", \
+            "-0.197, -0.09356, 0.09059", \
+            "-0.4486, -0.3464, -0.1623" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0111, 0.09024, 0.2245", \
-            "-0.1196, -0.01935, 0.1138", \
-            "-0.2527, -0.1524, -0.01926" \
+            "-0.008859, 0.1171, 0.3462", \
+            "-0.1385, -0.01319, 0.2125", \
+            "-0.3716, -0.2512, -0.02838" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005886;
-      rise_capacitance : 0.005886;
-      rise_capacitance_range (0.005886, 0.005886);
-      fall_capacitance : 0.005886;
-      fall_capacitance_range (0.005886, 0.005887);
+      capacitance : 0.005882;
+      rise_capacitance : 0.005881;
+      rise_capacitance_range (0.005877, 0.005885);
+      fall_capacitance : 0.005883;
+      fall_capacitance_range (0.005881, 0.005885);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08709, -0.02132, -0.149", \
-            "0.1974, 0.08895, -0.03975", \
-            "0.3482, 0.2398, 0.1101" \
+            "0.08849, -0.04295, -0.2668", \
+            "0.2265, 0.09384, -0.13", \
+            "0.4979, 0.3637, 0.1378" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09315, -0.004389, -0.1062", \
-            "0.205, 0.1065, 0.003584", \
-            "0.3469, 0.2484, 0.1442" \
+            "0.0937, -0.01832, -0.1985", \
+            "0.2271, 0.1141, -0.06744", \
+            "0.4898, 0.3721, 0.1836" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01008, 0.08578, 0.2046", \
-            "-0.1187, -0.0228, 0.09596", \
-            "-0.2637, -0.1693, -0.05172" \
+            "-0.01171, 0.1064, 0.3168", \
+            "-0.1451, -0.02921, 0.1799", \
+            "-0.3956, -0.2829, -0.07553" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04667, 0.04133, 0.1372", \
-            "-0.1576, -0.06859, 0.02929", \
-            "-0.2935, -0.2025, -0.1059" \
+            "-0.04852, 0.05336, 0.2271", \
+            "-0.1798, -0.07661, 0.09725", \
+            "-0.4179, -0.3147, -0.1407" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.02607;
-      rise_capacitance : 0.02607;
-      rise_capacitance_range (0.02607, 0.02607);
-      fall_capacitance : 0.02607;
-      fall_capacitance_range (0.02607, 0.02607);
+      capacitance : 0.02604;
+      rise_capacitance : 0.02605;
+      rise_capacitance_range (0.02604, 0.02605);
+      fall_capacitance : 0.02604;
+      fall_capacitance_range (0.02604, 0.02604);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04211, 0.06011, 0.1199, 0.275, 0.6227, 1.203", \
-            "0.06544, 0.08286, 0.1431, 0.2989, 0.6468, 1.227", \
-            "0.09986, 0.1178, 0.1774, 0.3338, 0.6827, 1.263", \
-            "0.1611, 0.1854, 0.2482, 0.405, 0.7539, 1.334", \
-            "0.206, 0.2348, 0.307, 0.467, 0.8195, 1.4" \
+            "0.04496, 0.06292, 0.1229, 0.2784, 0.6274, 1.207", \
+            "0.07363, 0.09136, 0.1516, 0.3079, 0.6568, 1.237", \
+            "0.129, 0.1522, 0.2148, 0.3705, 0.7186, 1.299", \
+            "0.2564, 0.2935, 0.3882, 0.5622, 0.9126, 1.493", \
+            "0.3361, 0.3837, 0.507, 0.725, 1.097, 1.679" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0187, 0.04052, 0.1227, 0.342, 0.8353, 1.657", \
-            "0.01999, 0.04106, 0.1228, 0.3422, 0.8355, 1.657", \
-            "0.02663, 0.04428, 0.1238, 0.3426, 0.8354, 1.657", \
-            "0.04441, 0.06279, 0.1318, 0.3462, 0.8368, 1.658", \
-            "0.06192, 0.08223, 0.148, 0.3563, 0.8432, 1.66" \
+            "0.01903, 0.04062, 0.1227, 0.342, 0.8353, 1.657", \
+            "0.02269, 0.04229, 0.1233, 0.3422, 0.8353, 1.657", \
+            "0.03635, 0.0552, 0.1273, 0.3431, 0.8356, 1.657", \
+            "0.07395, 0.1013, 0.1786, 0.3676, 0.8406, 1.658", \
+            "0.1119, 0.1464, 0.2427, 0.4344, 0.8727, 1.667" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04197, 0.05548, 0.09873, 0.2104, 0.4607, 0.8782", \
-            "0.0658, 0.07949, 0.1233, 0.2363, 0.4855, 0.9028", \
-            "0.09851, 0.1137, 0.1579, 0.2709, 0.5218, 0.9391", \
-            "0.1525, 0.1732, 0.2236, 0.3377, 0.5891, 1.007", \
-            "0.1875, 0.2123, 0.2722, 0.3918, 0.6482, 1.067" \
+            "0.04429, 0.0579, 0.1012, 0.2132, 0.4658, 0.882", \
+            "0.07225, 0.0866, 0.1307, 0.2436, 0.4939, 0.9112", \
+            "0.1254, 0.1449, 0.194, 0.3065, 0.5564, 0.9737", \
+            "0.2259, 0.2591, 0.3402, 0.4808, 0.7388, 1.156", \
+            "0.2492, 0.2922, 0.3989, 0.5814, 0.8725, 1.299" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01424, 0.02895, 0.08557, 0.2372, 0.5784, 1.147", \
-            "0.01623, 0.03021, 0.08588, 0.2377, 0.5787, 1.147", \
-            "0.02308, 0.03518, 0.08783, 0.2385, 0.5789, 1.147", \
-            "0.04121, 0.05404, 0.09929, 0.2438, 0.5814, 1.148", \
-            "0.05919, 0.0735, 0.1181, 0.2563, 0.5907, 1.153" \
+            "0.01463, 0.02916, 0.0856, 0.2372, 0.5784, 1.147", \
+            "0.01848, 0.03192, 0.08675, 0.2376, 0.5786, 1.147", \
+            "0.03162, 0.04516, 0.09358, 0.2398, 0.5794, 1.147", \
+            "0.07065, 0.09158, 0.1479, 0.276, 0.591, 1.15", \
+            "0.1099, 0.1383, 0.2112, 0.349, 0.6409, 1.171" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02666, 0.04238, 0.1006, 0.2551, 0.6032, 1.183", \
-            "0.04226, 0.06301, 0.1232, 0.2781, 0.6262, 1.206", \
-            "0.04418, 0.08482, 0.1762, 0.3422, 0.6909, 1.271", \
-            "-0.08149, 0.02159, 0.2279, 0.519, 0.9417, 1.528", \
-            "-0.343, -0.1733, 0.1585, 0.6015, 1.175, 1.859" \
+            "0.02847, 0.04495, 0.1035, 0.2588, 0.6078, 1.188", \
+            "0.04904, 0.07555, 0.1436, 0.2994, 0.6478, 1.228", \
+            "0.04429, 0.1006, 0.2268, 0.4087, 0.7629, 1.344", \
+            "-0.2355, -0.1022, 0.2433, 0.6614, 1.127, 1.748", \
+            "-0.6823, -0.5261, -0.01974, 0.7049, 1.428, 2.17" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01875, 0.04039, 0.1228, 0.3422, 0.8358, 1.658", \
-            "0.028, 0.04753, 0.124, 0.3428, 0.8358, 1.658", \
-            "0.05944, 0.08474, 0.1574, 0.3506, 0.8359, 1.658", \
-            "0.1648, 0.2099, 0.3137, 0.5089, 0.9129, 1.673", \
-            "0.2844, 0.3503, 0.4932, 0.7268, 1.141, 1.813" \
+            "0.02026, 0.04141, 0.1229, 0.3422, 0.8359, 1.658", \
+            "0.03591, 0.0586, 0.1313, 0.3439, 0.8361, 1.659", \
+            "0.07846, 0.1235, 0.1946, 0.3702, 0.8423, 1.66", \
+            "0.173, 0.2495, 0.4806, 0.6469, 0.9868, 1.728", \
+            "0.2842, 0.3583, 0.6583, 1.086, 1.346, 1.953" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03881, 0.05095, 0.09326, 0.2049, 0.4556, 0.8728", \
-            "0.06012, 0.07276, 0.1156, 0.2283, 0.478, 0.8953", \
-            "0.08673, 0.1009, 0.1445, 0.2573, 0.5085, 0.9259", \
-            "0.1274, 0.1476, 0.1973, 0.3119, 0.5636, 0.9814", \
-            "0.1481, 0.175, 0.2343, 0.3541, 0.6097, 1.029" \
+            "0.04143, 0.05366, 0.09598, 0.2078, 0.4618, 0.8788", \
+            "0.06677, 0.07976, 0.1226, 0.2354, 0.4861, 0.9035", \
+            "0.1073, 0.124, 0.17, 0.2821, 0.532, 0.9494", \
+            "0.1557, 0.1891, 0.2619, 0.3917, 0.6481, 1.066", \
+            "0.1562, 0.2103, 0.3202, 0.4857, 0.7624, 1.187" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01407, 0.02907, 0.08561, 0.2373, 0.5787, 1.148", \
-            "0.01491, 0.02982, 0.08588, 0.2377, 0.5789, 1.147", \
-            "0.01778, 0.03184, 0.08669, 0.2382, 0.579, 1.148", \
-            "0.0281, 0.04188, 0.09262, 0.2406, 0.58, 1.148", \
-            "0.03965, 0.05431, 0.1031, 0.2473, 0.5851, 1.15" \
+            "0.01421, 0.02918, 0.08563, 0.2373, 0.5787, 1.147", \
+            "0.01565, 0.0303, 0.08632, 0.2379, 0.5789, 1.148", \
+            "0.0218, 0.03597, 0.08887, 0.2387, 0.5792, 1.148", \
+            "0.04811, 0.06692, 0.1196, 0.2561, 0.5845, 1.149", \
+            "0.08146, 0.1073, 0.1686, 0.2996, 0.6094, 1.159" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02975, 0.02975, 0.02975, 0.02975, 0.02975, 0.02975", \
-            "0.04978, 0.04978, 0.04978, 0.04978, 0.04978, 0.04978", \
-            "0.07064, 0.07064, 0.07064, 0.07064, 0.07064, 0.07064", \
-            "0.1107, 0.1107, 0.1107, 0.1107, 0.1107, 0.1107", \
-            "0.1389, 0.1389, 0.1389, 0.1389, 0.1389, 0.1389" \
+            "0.03164, 0.03164, 0.03164, 0.03164, 0.03164, 0.03164", \
+            "0.05183, 0.05183, 0.05183, 0.05183, 0.05183, 0.05183", \
+            "0.08519, 0.08519, 0.08519, 0.08519, 0.08519, 0.08519", \
+            "0.1694, 0.1694, 0.1694, 0.1694, 0.1694, 0.1694", \
+            "0.2246, 0.2246, 0.2246, 0.2246, 0.2246, 0.2246" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01492, 0.01492, 0.01492, 0.01492, 0.01492, 0.01492", \
-            "0.03153, 0.03153, 0.03153, 0.03153, 0.03153, 0.03153", \
-            "0.05923, 0.05923, 0.05923, 0.05923, 0.05923, 0.05923", \
-            "0.1458, 0.1458, 0.1458, 0.1458, 0.1458, 0.1458", \
-            "0.2423, 0.2423, 0.2423, 0.2423, 0.2423, 0.2423" \
+            "0.01692, 0.01692, 0.01692, 0.01692, 0.01692, 0.01692", \
+            "0.03307, 0.03307, 0.03307, 0.03307, 0.03307, 0.03307", \
+            "0.07354, 0.07354, 0.07354, 0.07354, 0.07354, 0.07354", \
+            "0.2375, 0.2375, 0.2375, 0.2375, 0.2375, 0.2375", \
+            "0.4571, 0.4571, 0.4571, 0.4571, 0.4571, 0.4571" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01692, 0.01692, 0.01692, 0.01692, 0.01692, 0.01692", \
-            "0.02249, 0.02249, 0.02249, 0.02249, 0.02249, 0.02249", \
-            "0.04467, 0.04467, 0.04467, 0.04467, 0.04467, 0.04467", \
-            "0.1357, 0.1357, 0.1357, 0.1357, 0.1357, 0.1357", \
-            "0.2678, 0.2678, 0.2678, 0.2678, 0.2678, 0.2678" \
+            "0.01637, 0.01637, 0.01637, 0.01637, 0.01637, 0.01637", \
+            "0.02261, 0.02261, 0.02261, 0.02261, 0.02261, 0.02261", \
+            "0.0746, 0.0746, 0.0746, 0.0746, 0.0746, 0.0746", \
+            "0.4006, 0.4006, 0.4006, 0.4006, 0.4006, 0.4006", \
+            "0.7135, 0.7135, 0.7135, 0.7135, 0.7135, 0.7135" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02279, 0.02279, 0.02279, 0.02279, 0.02279, 0.02279", \
-            "0.07783, 0.07783, 0.07783, 0.07783, 0.07783, 0.07783", \
-            "0.2491, 0.2491, 0.2491, 0.2491, 0.2491, 0.2491", \
-            "0.9386, 0.9386, 0.9386, 0.9386, 0.9386, 0.9386", \
-            "1.868, 1.868, 1.868, 1.868, 1.868, 1.868" \
+            "0.01946, 0.01946, 0.01946, 0.01946, 0.01946, 0.01946", \
+            "0.07037, 0.07037, 0.07037, 0.07037, 0.07037, 0.07037", \
+            "0.2638, 0.2638, 0.2638, 0.2638, 0.2638, 0.2638", \
+            "1.198, 1.198, 1.198, 1.198, 1.198, 1.198", \
+            "2.378, 2.378, 2.378, 2.378, 2.378, 2.378" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004811, 0.005288, 0.005601, 0.005516, 0.005801, 0.005895", \
-            "0.004676, 0.004974, 0.005465, 0.006232, 0.005769, 0.005809", \
-            "0.006727, 0.006832, 0.007165, 0.007662, 0.007906, 0.007966", \
-            "0.01782, 0.01761, 0.01761, 0.01781, 0.01808, 0.01821", \
-            "0.03379, 0.03318, 0.03285, 0.03286, 0.03303, 0.03316" \
+            "0.004822, 0.00529, 0.005687, 0.006039, 0.005743, 0.00585", \
+            "0.004737, 0.004994, 0.005471, 0.005922, 0.005679, 0.005707", \
+            "0.0088, 0.008806, 0.009137, 0.009511, 0.009823, 0.009913", \
+            "0.03233, 0.03153, 0.0308, 0.0307, 0.03086, 0.03099", \
+            "0.06495, 0.06382, 0.06204, 0.06093, 0.06051, 0.06041" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01222, 0.01269, 0.013, 0.01285, 0.01294, 0.01289", \
-            "0.01226, 0.01259, 0.01311, 0.01318, 0.01326, 0.01315", \
-            "0.01445, 0.01459, 0.01498, 0.01542, 0.01563, 0.01555", \
-            "0.02576, 0.02546, 0.02552, 0.0258, 0.02598, 0.02601", \
-            "0.04184, 0.04111, 0.04075, 0.04086, 0.04106, 0.04115" \
+            "0.01224, 0.01272, 0.01307, 0.01316, 0.01311, 0.01284", \
+            "0.01222, 0.01252, 0.013, 0.01346, 0.01311, 0.01297", \
+            "0.01583, 0.01599, 0.0165, 0.01692, 0.01708, 0.01704", \
+            "0.03858, 0.03806, 0.03786, 0.03826, 0.03856, 0.03863", \
+            "0.07159, 0.07071, 0.06928, 0.06867, 0.06862, 0.06862" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01722, 0.01723, 0.01722, 0.01722, 0.01739, 0.01739", \
-            "0.0176, 0.0176, 0.0175, 0.01773, 0.018, 0.01801", \
-            "0.01996, 0.01995, 0.01996, 0.02016, 0.02016, 0.02016", \
-            "0.03099, 0.03096, 0.03094, 0.03094, 0.03094, 0.03093", \
-            "0.04629, 0.04626, 0.04622, 0.04621, 0.0462, 0.0462" \
+            "0.01729, 0.01729, 0.01726, 0.0171, 0.01726, 0.01726", \
+            "0.01773, 0.01774, 0.01779, 0.01773, 0.01772, 0.01772", \
+            "0.02188, 0.02197, 0.02195, 0.02194, 0.02193, 0.02193", \
+            "0.04187, 0.04331, 0.04289, 0.0421, 0.04205, 0.04203", \
+            "0.06871, 0.072, 0.07456, 0.07066, 0.06957, 0.06946" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01718, 0.01718, 0.01716, 0.01706, 0.01719, 0.01724", \
-            "0.01754, 0.01754, 0.01764, 0.01861, 0.01755, 0.01755", \
-            "0.01988, 0.01988, 0.01988, 0.02014, 0.02025, 0.02025", \
-            "0.03082, 0.03083, 0.03083, 0.03082, 0.03093, 0.03093", \
-            "0.04604, 0.04605, 0.04606, 0.04605, 0.04605, 0.04605" \
+            "0.01724, 0.01723, 0.01724, 0.01695, 0.01633, 0.01709", \
+            "0.01757, 0.01759, 0.01759, 0.01802, 0.01772, 0.01772", \
+            "0.02063, 0.02103, 0.02142, 0.02156, 0.02144, 0.02144", \
+            "0.03795, 0.0384, 0.03957, 0.04082, 0.04111, 0.04113", \
+            "0.06431, 0.0647, 0.06555, 0.06681, 0.06778, 0.06795" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004237;
-      rise_capacitance : 0.004236;
-      rise_capacitance_range (0.004236, 0.004237);
-      fall_capacitance : 0.004237;
-      fall_capacitance_range (0.004236, 0.004238);
+      capacitance : 0.004223;
+      rise_capacitance : 0.004219;
+      rise_capacitance_range (0.004206, 0.004232);
+      fall_capacitance : 0.004227;
+      fall_capacitance_range (0.004226, 0.004228);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0004323");
+          values ("-0.0003817");
         }
         fall_power (scalar) {
-          values ("0.008578");
+          values ("0.008602");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00661;
+      capacitance : 0.006606;
       rise_capacitance : 0.006609;
-      rise_capacitance_range (0.006581, 0.006637);
-      fall_capacitance : 0.00661;
-      fall_capacitance_range (0.006582, 0.006638);
+      rise_capacitance_range (0.006577, 0.00664);
+      fall_capacitance : 0.006603;
+      fall_capacitance_range (0.006579, 0.006628);
     }
   }
 }

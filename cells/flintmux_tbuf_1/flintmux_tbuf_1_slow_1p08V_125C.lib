@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09368, 0.1379, 0.2864, 0.6744, 1.549, 3.005", \
-            "0.1269, 0.1702, 0.3193, 0.7079, 1.582, 3.038", \
-            "0.1984, 0.2408, 0.3909, 0.7818, 1.656, 3.112", \
-            "0.3386, 0.387, 0.5347, 0.9252, 1.8, 3.256", \
-            "0.4387, 0.4991, 0.651, 1.039, 1.914, 3.37" \
+            "0.09809, 0.1423, 0.2912, 0.6803, 1.554, 3.01", \
+            "0.1388, 0.1822, 0.3321, 0.7227, 1.597, 3.052", \
+            "0.2309, 0.2757, 0.4253, 0.8154, 1.69, 3.146", \
+            "0.4646, 0.5366, 0.7064, 1.096, 1.969, 3.425", \
+            "0.6748, 0.772, 0.9968, 1.405, 2.278, 3.733" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04503, 0.09844, 0.2988, 0.8329, 2.035, 4.037", \
-            "0.04509, 0.09851, 0.2991, 0.833, 2.034, 4.037", \
-            "0.04965, 0.1003, 0.2994, 0.833, 2.034, 4.037", \
-            "0.07892, 0.1173, 0.3033, 0.8349, 2.035, 4.037", \
-            "0.1087, 0.1473, 0.313, 0.8379, 2.036, 4.038" \
+            "0.04511, 0.09846, 0.2988, 0.8329, 2.035, 4.037", \
+            "0.04719, 0.09927, 0.2991, 0.8329, 2.035, 4.037", \
+            "0.0613, 0.1059, 0.3006, 0.8333, 2.034, 4.037", \
+            "0.1207, 0.1681, 0.3267, 0.8376, 2.035, 4.037", \
+            "0.1789, 0.2417, 0.4033, 0.8616, 2.039, 4.038" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09267, 0.1245, 0.2282, 0.4975, 1.106, 2.118", \
-            "0.126, 0.1577, 0.2619, 0.5321, 1.139, 2.151", \
-            "0.2003, 0.2328, 0.3386, 0.6103, 1.218, 2.23", \
-            "0.3359, 0.3765, 0.4843, 0.7558, 1.364, 2.375", \
-            "0.4287, 0.4791, 0.5959, 0.8664, 1.474, 2.486" \
+            "0.09562, 0.1276, 0.2314, 0.5023, 1.11, 2.122", \
+            "0.1347, 0.167, 0.2718, 0.5432, 1.151, 2.163", \
+            "0.2261, 0.2619, 0.3687, 0.6398, 1.247, 2.259", \
+            "0.4552, 0.515, 0.6502, 0.9257, 1.533, 2.544", \
+            "0.6498, 0.7328, 0.9198, 1.231, 1.842, 2.853" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03333, 0.06815, 0.2015, 0.5584, 1.361, 2.699", \
-            "0.0336, 0.06831, 0.2019, 0.5586, 1.361, 2.699", \
-            "0.04089, 0.07255, 0.2026, 0.5586, 1.361, 2.699", \
-            "0.07102, 0.09628, 0.2112, 0.5624, 1.363, 2.699", \
-            "0.1006, 0.1268, 0.2274, 0.5668, 1.366, 2.701" \
+            "0.0335, 0.06821, 0.2015, 0.5584, 1.361, 2.699", \
+            "0.03627, 0.06986, 0.2021, 0.5586, 1.361, 2.699", \
+            "0.05074, 0.08008, 0.2059, 0.5593, 1.361, 2.699", \
+            "0.1091, 0.1425, 0.2452, 0.5704, 1.364, 2.7", \
+            "0.1689, 0.2155, 0.329, 0.6148, 1.374, 2.703" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05583, 0.09451, 0.2388, 0.6234, 1.489, 2.932", \
-            "0.08751, 0.1265, 0.2709, 0.6557, 1.521, 2.964", \
-            "0.141, 0.1983, 0.3529, 0.7382, 1.604, 3.047", \
-            "0.1875, 0.3215, 0.6034, 1.059, 1.928, 3.371", \
-            "0.1207, 0.3435, 0.7846, 1.411, 2.355, 3.802" \
+            "0.05812, 0.09717, 0.2419, 0.6283, 1.494, 2.937", \
+            "0.09684, 0.1425, 0.2901, 0.6751, 1.541, 2.984", \
+            "0.1733, 0.2546, 0.437, 0.8286, 1.695, 3.138", \
+            "0.2008, 0.4159, 0.8393, 1.348, 2.249, 3.696", \
+            "0.0287, 0.3657, 1.134, 1.884, 2.909, 4.394" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04508, 0.09823, 0.2992, 0.8341, 2.037, 4.042", \
-            "0.04728, 0.09855, 0.2999, 0.8341, 2.037, 4.042", \
-            "0.07769, 0.1265, 0.3056, 0.8341, 2.037, 4.042", \
-            "0.1989, 0.2717, 0.4559, 0.8917, 2.038, 4.042", \
-            "0.3463, 0.4466, 0.6711, 1.106, 2.117, 4.043" \
+            "0.04566, 0.09856, 0.2992, 0.8342, 2.037, 4.042", \
+            "0.05725, 0.1083, 0.3017, 0.8343, 2.037, 4.042", \
+            "0.1116, 0.1694, 0.3326, 0.8393, 2.038, 4.043", \
+            "0.3047, 0.4581, 0.5978, 0.9646, 2.077, 4.051", \
+            "0.4698, 0.7265, 1.046, 1.257, 2.236, 4.118" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08658, 0.1155, 0.2174, 0.4868, 1.095, 2.106", \
-            "0.1208, 0.1498, 0.2517, 0.5211, 1.127, 2.138", \
-            "0.187, 0.2175, 0.3211, 0.5914, 1.198, 2.208", \
-            "0.3022, 0.3396, 0.4471, 0.7186, 1.326, 2.336", \
-            "0.3792, 0.4257, 0.5421, 0.8154, 1.423, 2.435" \
+            "0.08995, 0.1189, 0.2211, 0.4913, 1.099, 2.109", \
+            "0.131, 0.1605, 0.2632, 0.5337, 1.14, 2.15", \
+            "0.2154, 0.2476, 0.3521, 0.6225, 1.229, 2.239", \
+            "0.3978, 0.4473, 0.5696, 0.8441, 1.452, 2.463", \
+            "0.5255, 0.5994, 0.7603, 1.057, 1.669, 2.681" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03316, 0.06845, 0.2017, 0.5588, 1.362, 2.701", \
-            "0.03319, 0.06855, 0.2021, 0.559, 1.362, 2.701", \
-            "0.03607, 0.07069, 0.2028, 0.5591, 1.362, 2.701", \
-            "0.04903, 0.08091, 0.2059, 0.5608, 1.363, 2.701", \
-            "0.06461, 0.09626, 0.2139, 0.5623, 1.365, 2.703" \
+            "0.03322, 0.06847, 0.2017, 0.5588, 1.362, 2.701", \
+            "0.03421, 0.06934, 0.2021, 0.5589, 1.362, 2.701", \
+            "0.03938, 0.07312, 0.2038, 0.5594, 1.362, 2.701", \
+            "0.06798, 0.1019, 0.2198, 0.5636, 1.364, 2.702", \
+            "0.1065, 0.1474, 0.2639, 0.5832, 1.368, 2.704" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05969, 0.05969, 0.05969, 0.05969, 0.05969, 0.05969", \
-            "0.09317, 0.09317, 0.09317, 0.09317, 0.09317, 0.09317", \
-            "0.1416, 0.1416, 0.1416, 0.1416, 0.1416, 0.1416", \
-            "0.2205, 0.2205, 0.2205, 0.2205, 0.2205, 0.2205", \
-            "0.2776, 0.2776, 0.2776, 0.2776, 0.2776, 0.2776" \
+            "0.06372, 0.06372, 0.06372, 0.06372, 0.06372, 0.06372", \
+            "0.09701, 0.09701, 0.09701, 0.09701, 0.09701, 0.09701", \
+            "0.1458, 0.1458, 0.1458, 0.1458, 0.1458, 0.1458", \
+            "0.276, 0.276, 0.276, 0.276, 0.276, 0.276", \
+            "0.389, 0.389, 0.389, 0.389, 0.389, 0.389" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03324, 0.03324, 0.03324, 0.03324, 0.03324, 0.03324", \
-            "0.05066, 0.05066, 0.05066, 0.05066, 0.05066, 0.05066", \
-            "0.09492, 0.09492, 0.09492, 0.09492, 0.09492, 0.09492", \
-            "0.2125, 0.2125, 0.2125, 0.2125, 0.2125, 0.2125", \
-            "0.3394, 0.3394, 0.3394, 0.3394, 0.3394, 0.3394" \
+            "0.03534, 0.03534, 0.03534, 0.03534, 0.03534, 0.03534", \
+            "0.05557, 0.05557, 0.05557, 0.05557, 0.05557, 0.05557", \
+            "0.09717, 0.09717, 0.09717, 0.09717, 0.09717, 0.09717", \
+            "0.2686, 0.2686, 0.2686, 0.2686, 0.2686, 0.2686", \
+            "0.4855, 0.4855, 0.4855, 0.4855, 0.4855, 0.4855" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03328, 0.03328, 0.03328, 0.03328, 0.03328, 0.03328", \
-            "0.03928, 0.03928, 0.03928, 0.03928, 0.03928, 0.03928", \
-            "0.03644, 0.03644, 0.03644, 0.03644, 0.03644, 0.03644", \
-            "0.04537, 0.04537, 0.04537, 0.04537, 0.04537, 0.04537", \
-            "0.05803, 0.05803, 0.05803, 0.05803, 0.05803, 0.05803" \
+            "0.03495, 0.03495, 0.03495, 0.03495, 0.03495, 0.03495", \
+            "0.03747, 0.03747, 0.03747, 0.03747, 0.03747, 0.03747", \
+            "0.03636, 0.03636, 0.03636, 0.03636, 0.03636, 0.03636", \
+            "0.04976, 0.04976, 0.04976, 0.04976, 0.04976, 0.04976", \
+            "0.085, 0.085, 0.085, 0.085, 0.085, 0.085" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03401, 0.03401, 0.03401, 0.03401, 0.03401, 0.03401", \
-            "0.09231, 0.09231, 0.09231, 0.09231, 0.09231, 0.09231", \
-            "0.2478, 0.2478, 0.2478, 0.2478, 0.2478, 0.2478", \
-            "0.8931, 0.8931, 0.8931, 0.8931, 0.8931, 0.8931", \
-            "1.754, 1.754, 1.754, 1.754, 1.754, 1.754" \
+            "0.03256, 0.03256, 0.03256, 0.03256, 0.03256, 0.03256", \
+            "0.07896, 0.07896, 0.07896, 0.07896, 0.07896, 0.07896", \
+            "0.2227, 0.2227, 0.2227, 0.2227, 0.2227, 0.2227", \
+            "0.8457, 0.8457, 0.8457, 0.8457, 0.8457, 0.8457", \
+            "1.73, 1.73, 1.73, 1.73, 1.73, 1.73" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003499, 0.003783, 0.003902, 0.003788, 0.003886, 0.003888", \
-            "0.003138, 0.003364, 0.003594, 0.003609, 0.00363, 0.003638", \
-            "0.003095, 0.003253, 0.003517, 0.003673, 0.003739, 0.003764", \
-            "0.004258, 0.004313, 0.004489, 0.004689, 0.004816, 0.004873", \
-            "0.006257, 0.006244, 0.006347, 0.006524, 0.006669, 0.006749" \
+            "0.003568, 0.003869, 0.004101, 0.004237, 0.003861, 0.00386", \
+            "0.003136, 0.003374, 0.003693, 0.003883, 0.003913, 0.003924", \
+            "0.003119, 0.003246, 0.003512, 0.003717, 0.003792, 0.003819", \
+            "0.005524, 0.005469, 0.005583, 0.005814, 0.005977, 0.006053", \
+            "0.009948, 0.009713, 0.009661, 0.009835, 0.01003, 0.01014" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007988, 0.008268, 0.008384, 0.008267, 0.008135, 0.008162", \
-            "0.007676, 0.007928, 0.008094, 0.008112, 0.008076, 0.008037", \
-            "0.007637, 0.007827, 0.008101, 0.008289, 0.008192, 0.008288", \
-            "0.008741, 0.008806, 0.009027, 0.009237, 0.009325, 0.009336", \
-            "0.01069, 0.01066, 0.0108, 0.01101, 0.01114, 0.01117" \
+            "0.00805, 0.008345, 0.008492, 0.008526, 0.008283, 0.008344", \
+            "0.007673, 0.007935, 0.008167, 0.008299, 0.008284, 0.008255", \
+            "0.007606, 0.007785, 0.008076, 0.008239, 0.008277, 0.008249", \
+            "0.009484, 0.009624, 0.009978, 0.01026, 0.0104, 0.01043", \
+            "0.014, 0.0139, 0.01402, 0.01435, 0.01457, 0.01465" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01091, 0.01089, 0.01091, 0.01076, 0.01076, 0.01076", \
-            "0.01068, 0.01067, 0.0106, 0.0106, 0.0106, 0.0106", \
-            "0.01082, 0.01082, 0.01082, 0.01081, 0.01081, 0.01081", \
-            "0.01203, 0.01203, 0.01202, 0.01202, 0.01202, 0.01202", \
-            "0.01398, 0.01398, 0.01397, 0.01397, 0.01397, 0.01397" \
+            "0.01098, 0.01096, 0.01106, 0.0109, 0.0109, 0.01089", \
+            "0.01071, 0.01071, 0.0107, 0.0107, 0.0107, 0.0107", \
+            "0.0108, 0.01087, 0.01087, 0.01087, 0.01087, 0.01087", \
+            "0.0128, 0.01308, 0.01329, 0.01331, 0.01331, 0.01331", \
+            "0.0174, 0.01783, 0.01736, 0.01734, 0.01732, 0.01732" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01093, 0.01092, 0.01089, 0.01085, 0.01071, 0.01071", \
-            "0.01071, 0.0107, 0.01065, 0.01065, 0.01065, 0.01065", \
-            "0.01084, 0.01084, 0.01086, 0.01088, 0.01088, 0.01088", \
-            "0.01204, 0.01204, 0.01204, 0.01203, 0.01203, 0.01203", \
-            "0.01397, 0.01397, 0.01397, 0.01396, 0.01396, 0.01396" \
+            "0.011, 0.011, 0.01099, 0.01101, 0.01088, 0.01088", \
+            "0.01073, 0.01073, 0.01082, 0.01059, 0.01058, 0.01058", \
+            "0.01076, 0.01084, 0.01087, 0.01086, 0.01086, 0.01086", \
+            "0.0119, 0.01232, 0.01292, 0.01304, 0.01304, 0.01304", \
+            "0.01548, 0.01579, 0.01641, 0.01685, 0.0169, 0.0169" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003854;
-      rise_capacitance : 0.003854;
-      rise_capacitance_range (0.003853, 0.003855);
-      fall_capacitance : 0.003855;
-      fall_capacitance_range (0.003854, 0.003855);
+      capacitance : 0.003849;
+      rise_capacitance : 0.003851;
+      rise_capacitance_range (0.003847, 0.003854);
+      fall_capacitance : 0.003848;
+      fall_capacitance_range (0.003847, 0.003849);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0001098");
+          values ("-0.0001067");
         }
         fall_power (scalar) {
-          values ("0.005206");
+          values ("0.005197");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00604;
-      rise_capacitance : 0.00604;
-      rise_capacitance_range (0.006014, 0.006065);
-      fall_capacitance : 0.00604;
-      fall_capacitance_range (0.006015, 0.006066);
+      capacitance : 0.006037;
+      rise_capacitance : 0.006037;
+      rise_capacitance_range (0.006011, 0.006064);
+      fall_capacitance : 0.006036;
+      fall_capacitance_range (0.00601, 0.006063);
     }
   }
 }

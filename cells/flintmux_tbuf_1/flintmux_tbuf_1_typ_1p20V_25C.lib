@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06108, 0.0895, 0.1842, 0.431, 0.9861, 1.911", \
-            "0.09068, 0.1181, 0.2139, 0.4616, 1.017, 1.941", \
-            "0.1414, 0.1685, 0.2638, 0.5127, 1.068, 1.993", \
-            "0.2335, 0.268, 0.3626, 0.6104, 1.166, 2.091", \
-            "0.2989, 0.3416, 0.4438, 0.6916, 1.247, 2.172" \
+            "0.06468, 0.09304, 0.1881, 0.4355, 0.9918, 1.916", \
+            "0.09988, 0.1275, 0.2231, 0.472, 1.027, 1.951", \
+            "0.1727, 0.2041, 0.2996, 0.5479, 1.103, 2.028", \
+            "0.3505, 0.4036, 0.5301, 0.7831, 1.338, 2.262", \
+            "0.4853, 0.5542, 0.7252, 1.016, 1.575, 2.499" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02889, 0.06329, 0.1924, 0.5367, 1.311, 2.602", \
-            "0.02939, 0.06337, 0.1926, 0.537, 1.311, 2.602", \
-            "0.03533, 0.06567, 0.1933, 0.5369, 1.311, 2.602", \
-            "0.05884, 0.08392, 0.1976, 0.5388, 1.312, 2.602", \
-            "0.0804, 0.1088, 0.2102, 0.5436, 1.314, 2.603" \
+            "0.02907, 0.06333, 0.1924, 0.5367, 1.311, 2.602", \
+            "0.03172, 0.06442, 0.1928, 0.5368, 1.311, 2.602", \
+            "0.047, 0.074, 0.1947, 0.5375, 1.311, 2.602", \
+            "0.09316, 0.1305, 0.2348, 0.5464, 1.313, 2.602", \
+            "0.1381, 0.186, 0.3113, 0.5929, 1.322, 2.604" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0607, 0.08031, 0.1431, 0.3055, 0.6717, 1.281", \
-            "0.09117, 0.1106, 0.174, 0.3373, 0.703, 1.312", \
-            "0.1423, 0.1633, 0.2277, 0.392, 0.7576, 1.367", \
-            "0.2292, 0.2577, 0.3265, 0.49, 0.856, 1.465", \
-            "0.2878, 0.3231, 0.4027, 0.5686, 0.9349, 1.544" \
+            "0.06318, 0.08287, 0.1458, 0.3092, 0.6761, 1.285", \
+            "0.09774, 0.118, 0.1819, 0.3462, 0.7117, 1.321", \
+            "0.1689, 0.1941, 0.2607, 0.4239, 0.7893, 1.398", \
+            "0.3404, 0.385, 0.4873, 0.6669, 1.034, 1.642", \
+            "0.4331, 0.4933, 0.6359, 0.8645, 1.251, 1.86" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02056, 0.04156, 0.1223, 0.3388, 0.8258, 1.637", \
-            "0.02151, 0.04191, 0.1226, 0.3392, 0.8258, 1.637", \
-            "0.02963, 0.04743, 0.1247, 0.3399, 0.8259, 1.637", \
-            "0.05308, 0.06945, 0.1342, 0.343, 0.828, 1.638", \
-            "0.07512, 0.09386, 0.153, 0.3515, 0.8315, 1.64" \
+            "0.02082, 0.04171, 0.1224, 0.3387, 0.8258, 1.637", \
+            "0.02423, 0.044, 0.1233, 0.3392, 0.8257, 1.637", \
+            "0.03876, 0.05628, 0.1282, 0.3408, 0.8261, 1.637", \
+            "0.08599, 0.112, 0.1798, 0.3622, 0.831, 1.639", \
+            "0.1326, 0.1683, 0.2557, 0.4295, 0.8581, 1.645" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03844, 0.06333, 0.1559, 0.4017, 0.9565, 1.881", \
-            "0.06349, 0.09068, 0.1836, 0.4301, 0.9846, 1.909", \
-            "0.09337, 0.1404, 0.2561, 0.5043, 1.059, 1.983", \
-            "0.06473, 0.1805, 0.4176, 0.7741, 1.354, 2.279", \
-            "-0.08084, 0.1099, 0.4869, 1.003, 1.723, 2.671" \
+            "0.04045, 0.06578, 0.1586, 0.4059, 0.9605, 1.885", \
+            "0.07262, 0.1064, 0.2043, 0.4522, 1.007, 1.931", \
+            "0.1118, 0.1816, 0.3249, 0.5864, 1.143, 2.067", \
+            "0.02406, 0.1937, 0.5891, 1.008, 1.63, 2.569", \
+            "-0.4246, -0.09888, 0.5679, 1.326, 2.114, 3.127" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02892, 0.06314, 0.1926, 0.5372, 1.312, 2.604", \
-            "0.03497, 0.06578, 0.193, 0.5374, 1.312, 2.604", \
-            "0.06563, 0.1004, 0.2105, 0.5377, 1.312, 2.604", \
-            "0.175, 0.2322, 0.3687, 0.6495, 1.336, 2.604", \
-            "0.3021, 0.3833, 0.5615, 0.8747, 1.493, 2.652" \
+            "0.02991, 0.0637, 0.1927, 0.5373, 1.312, 2.604", \
+            "0.04379, 0.07682, 0.1968, 0.5377, 1.313, 2.604", \
+            "0.09664, 0.1434, 0.2406, 0.5495, 1.314, 2.605", \
+            "0.2338, 0.3661, 0.5492, 0.7284, 1.392, 2.63", \
+            "0.3424, 0.515, 0.9439, 1.126, 1.619, 2.757" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05622, 0.07397, 0.1356, 0.2984, 0.6644, 1.273", \
-            "0.08579, 0.1038, 0.1657, 0.3287, 0.694, 1.303", \
-            "0.1289, 0.1485, 0.2116, 0.3761, 0.7415, 1.35", \
-            "0.2006, 0.2267, 0.2951, 0.4597, 0.826, 1.435", \
-            "0.2459, 0.2797, 0.3577, 0.5261, 0.8939, 1.504" \
+            "0.05926, 0.07706, 0.1388, 0.3023, 0.6714, 1.28", \
+            "0.09362, 0.1121, 0.1745, 0.339, 0.7043, 1.313", \
+            "0.1541, 0.1758, 0.2404, 0.4039, 0.7696, 1.379", \
+            "0.2763, 0.3151, 0.4032, 0.5764, 0.9442, 1.554", \
+            "0.3102, 0.3711, 0.4979, 0.7034, 1.083, 1.695" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02034, 0.04176, 0.1224, 0.3389, 0.8261, 1.638", \
-            "0.02088, 0.04207, 0.1226, 0.3392, 0.8262, 1.638", \
-            "0.02381, 0.04433, 0.1237, 0.3395, 0.8262, 1.638", \
-            "0.03513, 0.05467, 0.1279, 0.3407, 0.8274, 1.639", \
-            "0.04787, 0.0682, 0.1377, 0.3451, 0.8289, 1.64" \
+            "0.02043, 0.04182, 0.1224, 0.3389, 0.8262, 1.638", \
+            "0.02163, 0.04286, 0.1229, 0.3395, 0.8261, 1.638", \
+            "0.02736, 0.04746, 0.1248, 0.3403, 0.8264, 1.638", \
+            "0.05419, 0.07773, 0.1494, 0.349, 0.8285, 1.639", \
+            "0.08861, 0.1198, 0.198, 0.3837, 0.8409, 1.642" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03985, 0.03985, 0.03985, 0.03985, 0.03985, 0.03985", \
-            "0.06717, 0.06717, 0.06717, 0.06717, 0.06717, 0.06717", \
-            "0.09729, 0.09729, 0.09729, 0.09729, 0.09729, 0.09729", \
-            "0.1527, 0.1527, 0.1527, 0.1527, 0.1527, 0.1527", \
-            "0.1901, 0.1901, 0.1901, 0.1901, 0.1901, 0.1901" \
+            "0.04282, 0.04282, 0.04282, 0.04282, 0.04282, 0.04282", \
+            "0.06934, 0.06934, 0.06934, 0.06934, 0.06934, 0.06934", \
+            "0.1087, 0.1087, 0.1087, 0.1087, 0.1087, 0.1087", \
+            "0.2116, 0.2116, 0.2116, 0.2116, 0.2116, 0.2116", \
+            "0.2859, 0.2859, 0.2859, 0.2859, 0.2859, 0.2859" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02032, 0.02032, 0.02032, 0.02032, 0.02032, 0.02032", \
-            "0.03905, 0.03905, 0.03905, 0.03905, 0.03905, 0.03905", \
-            "0.07162, 0.07162, 0.07162, 0.07162, 0.07162, 0.07162", \
-            "0.17, 0.17, 0.17, 0.17, 0.17, 0.17", \
-            "0.2757, 0.2757, 0.2757, 0.2757, 0.2757, 0.2757" \
+            "0.02306, 0.02306, 0.02306, 0.02306, 0.02306, 0.02306", \
+            "0.04119, 0.04119, 0.04119, 0.04119, 0.04119, 0.04119", \
+            "0.08125, 0.08125, 0.08125, 0.08125, 0.08125, 0.08125", \
+            "0.2424, 0.2424, 0.2424, 0.2424, 0.2424, 0.2424", \
+            "0.4535, 0.4535, 0.4535, 0.4535, 0.4535, 0.4535" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02294, 0.02294, 0.02294, 0.02294, 0.02294, 0.02294", \
-            "0.026, 0.026, 0.026, 0.026, 0.026, 0.026", \
-            "0.03442, 0.03442, 0.03442, 0.03442, 0.03442, 0.03442", \
-            "0.07409, 0.07409, 0.07409, 0.07409, 0.07409, 0.07409", \
-            "0.1277, 0.1277, 0.1277, 0.1277, 0.1277, 0.1277" \
+            "0.02355, 0.02355, 0.02355, 0.02355, 0.02355, 0.02355", \
+            "0.02517, 0.02517, 0.02517, 0.02517, 0.02517, 0.02517", \
+            "0.0359, 0.0359, 0.0359, 0.0359, 0.0359, 0.0359", \
+            "0.1646, 0.1646, 0.1646, 0.1646, 0.1646, 0.1646", \
+            "0.4625, 0.4625, 0.4625, 0.4625, 0.4625, 0.4625" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0268, 0.0268, 0.0268, 0.0268, 0.0268, 0.0268", \
-            "0.08071, 0.08071, 0.08071, 0.08071, 0.08071, 0.08071", \
-            "0.2431, 0.2431, 0.2431, 0.2431, 0.2431, 0.2431", \
-            "0.9007, 0.9007, 0.9007, 0.9007, 0.9007, 0.9007", \
-            "1.778, 1.778, 1.778, 1.778, 1.778, 1.778" \
+            "0.02436, 0.02436, 0.02436, 0.02436, 0.02436, 0.02436", \
+            "0.07027, 0.07027, 0.07027, 0.07027, 0.07027, 0.07027", \
+            "0.2234, 0.2234, 0.2234, 0.2234, 0.2234, 0.2234", \
+            "0.9538, 0.9538, 0.9538, 0.9538, 0.9538, 0.9538", \
+            "2.108, 2.108, 2.108, 2.108, 2.108, 2.108" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00414, 0.004523, 0.00472, 0.004619, 0.004926, 0.004929", \
-            "0.003708, 0.00399, 0.004424, 0.004332, 0.004371, 0.004385", \
-            "0.004083, 0.004241, 0.004565, 0.00478, 0.004894, 0.004937", \
-            "0.007411, 0.007415, 0.007577, 0.007827, 0.008008, 0.0081", \
-            "0.01259, 0.01246, 0.01249, 0.01268, 0.01287, 0.01299" \
+            "0.004174, 0.004562, 0.004853, 0.005172, 0.004766, 0.004766", \
+            "0.003693, 0.003958, 0.004337, 0.004702, 0.004745, 0.004756", \
+            "0.004395, 0.004499, 0.004815, 0.0051, 0.005233, 0.005285", \
+            "0.01185, 0.01159, 0.01158, 0.01184, 0.01209, 0.01222", \
+            "0.02339, 0.0228, 0.0223, 0.02229, 0.02247, 0.02261" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009948, 0.01031, 0.01052, 0.01048, 0.01034, 0.01031", \
-            "0.009614, 0.00993, 0.0103, 0.01025, 0.01024, 0.01016", \
-            "0.01003, 0.01023, 0.01059, 0.01072, 0.01095, 0.01071", \
-            "0.0134, 0.0134, 0.01363, 0.01389, 0.01403, 0.01404", \
-            "0.01862, 0.01843, 0.01851, 0.01875, 0.01893, 0.019" \
+            "0.009998, 0.01037, 0.01061, 0.0107, 0.01001, 0.01015", \
+            "0.009584, 0.009895, 0.01024, 0.01056, 0.01058, 0.01048", \
+            "0.01013, 0.01033, 0.0107, 0.01095, 0.01102, 0.01098", \
+            "0.017, 0.01696, 0.01735, 0.01781, 0.01806, 0.01812", \
+            "0.02889, 0.02849, 0.02825, 0.0285, 0.02881, 0.02895" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0138, 0.01379, 0.01372, 0.0137, 0.0139, 0.0139", \
-            "0.0137, 0.01371, 0.01378, 0.01372, 0.01373, 0.01373", \
-            "0.0143, 0.0143, 0.01431, 0.01432, 0.01432, 0.01432", \
-            "0.01776, 0.01775, 0.01775, 0.01774, 0.01774, 0.01773", \
-            "0.02286, 0.02284, 0.02284, 0.02283, 0.02283, 0.02283" \
+            "0.01389, 0.01389, 0.01387, 0.01345, 0.01322, 0.01322", \
+            "0.0137, 0.0137, 0.0137, 0.01381, 0.01381, 0.01381", \
+            "0.01457, 0.01471, 0.01475, 0.01477, 0.01477, 0.01477", \
+            "0.02126, 0.02181, 0.02164, 0.02174, 0.02173, 0.02172", \
+            "0.03193, 0.03321, 0.0325, 0.03179, 0.03176, 0.03174" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01378, 0.01378, 0.01379, 0.01378, 0.01391, 0.01391", \
-            "0.01367, 0.01367, 0.01373, 0.0136, 0.0136, 0.0136", \
-            "0.01427, 0.01427, 0.01426, 0.01425, 0.01425, 0.01425", \
-            "0.01769, 0.01769, 0.01769, 0.01768, 0.01768, 0.01768", \
-            "0.02274, 0.02274, 0.02275, 0.02275, 0.02275, 0.02275" \
+            "0.01385, 0.01385, 0.01385, 0.0137, 0.01344, 0.01344", \
+            "0.01366, 0.01366, 0.01363, 0.014, 0.01401, 0.01401", \
+            "0.01422, 0.01443, 0.01454, 0.01461, 0.01461, 0.01462", \
+            "0.01915, 0.0196, 0.02058, 0.02114, 0.02118, 0.02118", \
+            "0.0286, 0.02895, 0.0297, 0.03061, 0.03094, 0.03096" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004039;
-      rise_capacitance : 0.004039;
-      rise_capacitance_range (0.004038, 0.004039);
-      fall_capacitance : 0.004039;
-      fall_capacitance_range (0.004039, 0.00404);
+      capacitance : 0.00405;
+      rise_capacitance : 0.004054;
+      rise_capacitance_range (0.004048, 0.00406);
+      fall_capacitance : 0.004045;
+      fall_capacitance_range (0.004043, 0.004048);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0003838");
+          values ("-0.0003713");
         }
         fall_power (scalar) {
-          values ("0.006593");
+          values ("0.00663");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006312;
-      rise_capacitance : 0.006312;
-      rise_capacitance_range (0.006284, 0.00634);
-      fall_capacitance : 0.006313;
-      fall_capacitance_range (0.006285, 0.006341);
+      capacitance : 0.006323;
+      rise_capacitance : 0.006321;
+      rise_capacitance_range (0.006297, 0.006346);
+      fall_capacitance : 0.006324;
+      fall_capacitance_range (0.006297, 0.006351);
     }
   }
 }

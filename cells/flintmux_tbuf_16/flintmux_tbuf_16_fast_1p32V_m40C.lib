@@ -83,44 +83,44 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06061, 0.08013, 0.1329, 0.264, 0.558, 1.047", \
-            "0.0876, 0.1071, 0.1601, 0.2914, 0.5852, 1.075", \
-            "0.1363, 0.1606, 0.2161, 0.3484, 0.6425, 1.132", \
-            "0.2272, 0.2662, 0.3356, 0.4693, 0.7635, 1.253", \
-            "0.296, 0.349, 0.4381, 0.5806, 0.8783, 1.368" \
+            "0.06586, 0.08564, 0.1387, 0.27, 0.5644, 1.054", \
+            "0.1041, 0.127, 0.1819, 0.3137, 0.608, 1.098", \
+            "0.1827, 0.2193, 0.2864, 0.4194, 0.7135, 1.203", \
+            "0.3931, 0.478, 0.6134, 0.7804, 1.08, 1.57", \
+            "0.5447, 0.6808, 0.8832, 1.11, 1.439, 1.937" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01862, 0.03725, 0.1062, 0.2966, 0.7277, 1.446", \
-            "0.02005, 0.03793, 0.1064, 0.2966, 0.7278, 1.446", \
-            "0.03134, 0.04691, 0.1103, 0.298, 0.7276, 1.446", \
-            "0.0595, 0.07716, 0.1285, 0.3039, 0.731, 1.448", \
-            "0.08663, 0.1082, 0.1581, 0.3193, 0.7383, 1.451" \
+            "0.01935, 0.03775, 0.1064, 0.2966, 0.7277, 1.446", \
+            "0.02668, 0.04348, 0.1089, 0.2974, 0.7278, 1.446", \
+            "0.04871, 0.06844, 0.1222, 0.3008, 0.7289, 1.447", \
+            "0.117, 0.1559, 0.2065, 0.34, 0.7394, 1.45", \
+            "0.191, 0.2398, 0.2975, 0.4167, 0.7796, 1.466" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06731, 0.08608, 0.1311, 0.2328, 0.4568, 0.8309", \
-            "0.09321, 0.1118, 0.157, 0.259, 0.4833, 0.8568", \
-            "0.141, 0.1634, 0.2119, 0.3161, 0.5407, 0.9141", \
-            "0.2326, 0.2661, 0.3271, 0.4348, 0.6603, 1.035", \
-            "0.3046, 0.3495, 0.4269, 0.5453, 0.7757, 1.151" \
+            "0.07103, 0.09003, 0.1352, 0.2373, 0.4622, 0.8358", \
+            "0.1051, 0.126, 0.1735, 0.2769, 0.5014, 0.8748", \
+            "0.1819, 0.212, 0.2709, 0.3778, 0.6031, 0.9764", \
+            "0.4125, 0.4851, 0.6088, 0.7586, 0.9967, 1.372", \
+            "0.5972, 0.7222, 0.908, 1.111, 1.384, 1.774" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01965, 0.03463, 0.08437, 0.2195, 0.5302, 1.049", \
-            "0.02066, 0.03528, 0.08461, 0.2197, 0.5302, 1.049", \
-            "0.03136, 0.04464, 0.0906, 0.2223, 0.5304, 1.049", \
-            "0.05587, 0.07177, 0.1109, 0.2317, 0.5359, 1.053", \
-            "0.08056, 0.09974, 0.139, 0.2508, 0.5461, 1.058" \
+            "0.02027, 0.03514, 0.08464, 0.2196, 0.5301, 1.049", \
+            "0.02593, 0.0403, 0.0882, 0.221, 0.5304, 1.049", \
+            "0.04393, 0.06133, 0.104, 0.2284, 0.5333, 1.05", \
+            "0.1065, 0.1423, 0.1899, 0.2816, 0.5527, 1.057", \
+            "0.1787, 0.223, 0.2699, 0.355, 0.6044, 1.084" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08414, 0.1031, 0.1554, 0.2863, 0.5803, 1.068", \
-            "0.1082, 0.1273, 0.1801, 0.3123, 0.6048, 1.093", \
-            "0.1426, 0.1618, 0.2145, 0.3461, 0.6391, 1.127", \
-            "0.2054, 0.2258, 0.2789, 0.4106, 0.7034, 1.192", \
-            "0.2493, 0.2715, 0.3259, 0.4573, 0.7502, 1.238" \
+            "0.08638, 0.1054, 0.1577, 0.2894, 0.5858, 1.074", \
+            "0.1121, 0.1312, 0.1837, 0.318, 0.611, 1.099", \
+            "0.1553, 0.1747, 0.2272, 0.3589, 0.6518, 1.14", \
+            "0.2532, 0.2755, 0.3298, 0.4606, 0.7534, 1.242", \
+            "0.31, 0.3366, 0.3939, 0.5256, 0.8185, 1.306" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01979, 0.03819, 0.1065, 0.2966, 0.7278, 1.446", \
-            "0.01986, 0.03824, 0.1067, 0.2971, 0.7278, 1.446", \
-            "0.02026, 0.03856, 0.1066, 0.2971, 0.7277, 1.446", \
-            "0.02278, 0.04048, 0.1076, 0.2971, 0.7278, 1.446", \
-            "0.02635, 0.04349, 0.1089, 0.2975, 0.728, 1.446" \
+            "0.01977, 0.03819, 0.1065, 0.2966, 0.7278, 1.446", \
+            "0.0199, 0.03838, 0.1067, 0.2971, 0.7278, 1.446", \
+            "0.02068, 0.03891, 0.1069, 0.297, 0.7279, 1.446", \
+            "0.02638, 0.04356, 0.1089, 0.2975, 0.7279, 1.446", \
+            "0.03423, 0.05081, 0.1125, 0.2984, 0.7282, 1.446" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07235, 0.09087, 0.1357, 0.2373, 0.4616, 0.835", \
-            "0.0935, 0.1122, 0.1572, 0.2592, 0.4834, 0.8566", \
-            "0.1314, 0.1541, 0.2029, 0.3065, 0.5308, 0.9039", \
-            "0.208, 0.2419, 0.3033, 0.4129, 0.6385, 1.012", \
-            "0.2638, 0.3082, 0.3845, 0.5054, 0.7385, 1.114" \
+            "0.07468, 0.09326, 0.1382, 0.2403, 0.4654, 0.8394", \
+            "0.104, 0.1242, 0.1704, 0.2724, 0.4973, 0.8704", \
+            "0.165, 0.1936, 0.2477, 0.3524, 0.577, 0.9499", \
+            "0.3185, 0.3791, 0.4765, 0.6108, 0.8438, 1.217", \
+            "0.408, 0.5, 0.6471, 0.8334, 1.103, 1.489" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02096, 0.03596, 0.08497, 0.2196, 0.5302, 1.049", \
-            "0.02164, 0.03633, 0.08519, 0.2198, 0.5303, 1.049", \
-            "0.02984, 0.0439, 0.09045, 0.2222, 0.5304, 1.049", \
-            "0.05298, 0.0675, 0.1097, 0.2326, 0.5352, 1.051", \
-            "0.07531, 0.09161, 0.1342, 0.2526, 0.548, 1.058" \
+            "0.02111, 0.03607, 0.08503, 0.2196, 0.5302, 1.049", \
+            "0.02448, 0.03899, 0.08686, 0.2205, 0.5302, 1.049", \
+            "0.04103, 0.05465, 0.0973, 0.2248, 0.5317, 1.049", \
+            "0.09838, 0.1189, 0.1602, 0.2651, 0.5465, 1.054", \
+            "0.1557, 0.1851, 0.241, 0.3454, 0.602, 1.081" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02818, 0.02818, 0.02818, 0.02818, 0.02818, 0.02818", \
-            "0.05535, 0.05535, 0.05535, 0.05535, 0.05535, 0.05535", \
-            "0.09318, 0.09318, 0.09318, 0.09318, 0.09318, 0.09318", \
-            "0.1543, 0.1543, 0.1543, 0.1543, 0.1543, 0.1543", \
-            "0.192, 0.192, 0.192, 0.192, 0.192, 0.192" \
+            "0.03205, 0.03205, 0.03205, 0.03205, 0.03205, 0.03205", \
+            "0.06529, 0.06529, 0.06529, 0.06529, 0.06529, 0.06529", \
+            "0.1255, 0.1255, 0.1255, 0.1255, 0.1255, 0.1255", \
+            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
+            "0.2897, 0.2897, 0.2897, 0.2897, 0.2897, 0.2897" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01556, 0.01556, 0.01556, 0.01556, 0.01556, 0.01556", \
-            "0.03989, 0.03989, 0.03989, 0.03989, 0.03989, 0.03989", \
-            "0.09903, 0.09903, 0.09903, 0.09903, 0.09903, 0.09903", \
-            "0.283, 0.283, 0.283, 0.283, 0.283, 0.283", \
-            "0.4948, 0.4948, 0.4948, 0.4948, 0.4948, 0.4948" \
+            "0.01937, 0.01937, 0.01937, 0.01937, 0.01937, 0.01937", \
+            "0.04864, 0.04864, 0.04864, 0.04864, 0.04864, 0.04864", \
+            "0.1286, 0.1286, 0.1286, 0.1286, 0.1286, 0.1286", \
+            "0.4145, 0.4145, 0.4145, 0.4145, 0.4145, 0.4145", \
+            "0.7718, 0.7718, 0.7718, 0.7718, 0.7718, 0.7718" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05417, 0.05417, 0.05417, 0.05417, 0.05417, 0.05417", \
-            "0.07845, 0.07845, 0.07845, 0.07845, 0.07845, 0.07845", \
-            "0.1143, 0.1143, 0.1143, 0.1143, 0.1143, 0.1143", \
-            "0.1817, 0.1817, 0.1817, 0.1817, 0.1817, 0.1817", \
-            "0.2301, 0.2301, 0.2301, 0.2301, 0.2301, 0.2301" \
+            "0.05676, 0.05676, 0.05676, 0.05676, 0.05676, 0.05676", \
+            "0.08214, 0.08214, 0.08214, 0.08214, 0.08214, 0.08214", \
+            "0.1288, 0.1288, 0.1288, 0.1288, 0.1288, 0.1288", \
+            "0.2338, 0.2338, 0.2338, 0.2338, 0.2338, 0.2338", \
+            "0.3099, 0.3099, 0.3099, 0.3099, 0.3099, 0.3099" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02394, 0.02394, 0.02394, 0.02394, 0.02394, 0.02394", \
-            "0.02637, 0.02637, 0.02637, 0.02637, 0.02637, 0.02637", \
-            "0.03556, 0.03556, 0.03556, 0.03556, 0.03556, 0.03556", \
-            "0.06436, 0.06436, 0.06436, 0.06436, 0.06436, 0.06436", \
-            "0.09174, 0.09174, 0.09174, 0.09174, 0.09174, 0.09174" \
+            "0.02435, 0.02435, 0.02435, 0.02435, 0.02435, 0.02435", \
+            "0.02801, 0.02801, 0.02801, 0.02801, 0.02801, 0.02801", \
+            "0.0427, 0.0427, 0.0427, 0.0427, 0.0427, 0.0427", \
+            "0.09181, 0.09181, 0.09181, 0.09181, 0.09181, 0.09181", \
+            "0.143, 0.143, 0.143, 0.143, 0.143, 0.143" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04612, 0.04954, 0.05182, 0.05185, 0.05192, 0.05312", \
-            "0.04339, 0.0457, 0.04864, 0.04974, 0.04985, 0.05001", \
-            "0.04986, 0.05085, 0.05322, 0.05543, 0.05659, 0.05704", \
-            "0.09195, 0.09173, 0.093, 0.09495, 0.0966, 0.09753", \
-            "0.1533, 0.1529, 0.1539, 0.1558, 0.1575, 0.1587" \
+            "0.04596, 0.04923, 0.052, 0.05321, 0.05252, 0.05236", \
+            "0.04355, 0.04542, 0.04856, 0.05045, 0.05099, 0.05119", \
+            "0.0607, 0.06072, 0.06273, 0.0654, 0.06701, 0.06765", \
+            "0.1685, 0.1671, 0.1676, 0.1696, 0.1722, 0.1739", \
+            "0.318, 0.3169, 0.3173, 0.3195, 0.3222, 0.3245" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08197, 0.08594, 0.08868, 0.08882, 0.0864, 0.08492", \
-            "0.08074, 0.08322, 0.08648, 0.08729, 0.08658, 0.08418", \
-            "0.08972, 0.08997, 0.09236, 0.09459, 0.09434, 0.09257", \
-            "0.1345, 0.1326, 0.1334, 0.1355, 0.137, 0.1366", \
-            "0.1961, 0.1941, 0.1947, 0.1967, 0.1986, 0.1993" \
+            "0.08209, 0.08594, 0.08889, 0.08924, 0.08774, 0.08579", \
+            "0.08096, 0.08292, 0.08623, 0.08771, 0.08762, 0.08543", \
+            "0.09577, 0.09608, 0.09932, 0.1018, 0.1022, 0.1005", \
+            "0.1936, 0.1934, 0.1981, 0.2061, 0.2099, 0.2099", \
+            "0.3448, 0.3457, 0.3492, 0.3557, 0.3623, 0.3648" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0812, 0.08119, 0.08115, 0.08124, 0.08069, 0.08079", \
-            "0.08116, 0.08123, 0.08089, 0.08083, 0.08074, 0.08081", \
-            "0.08595, 0.08596, 0.08585, 0.08519, 0.08565, 0.08565", \
-            "0.1113, 0.1113, 0.1113, 0.1107, 0.1106, 0.1106", \
-            "0.1476, 0.1476, 0.1476, 0.1471, 0.147, 0.147" \
+            "0.08125, 0.08127, 0.08127, 0.08054, 0.08061, 0.08061", \
+            "0.081, 0.08104, 0.08092, 0.08247, 0.08311, 0.08313", \
+            "0.08646, 0.08678, 0.0871, 0.0875, 0.08757, 0.08758", \
+            "0.1198, 0.1206, 0.1223, 0.1227, 0.1227, 0.1232", \
+            "0.1733, 0.1738, 0.1753, 0.1772, 0.178, 0.1779" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08483, 0.08488, 0.08486, 0.08449, 0.08489, 0.08447", \
-            "0.08477, 0.08479, 0.08482, 0.08521, 0.08436, 0.08435", \
-            "0.09229, 0.09228, 0.09227, 0.09225, 0.09294, 0.09294", \
-            "0.1371, 0.1372, 0.1373, 0.1373, 0.1375, 0.1375", \
-            "0.2019, 0.2021, 0.2023, 0.2024, 0.2025, 0.2025" \
+            "0.08514, 0.08519, 0.08521, 0.08489, 0.08445, 0.08464", \
+            "0.08484, 0.08491, 0.08492, 0.08554, 0.08577, 0.08577", \
+            "0.097, 0.09801, 0.09882, 0.09905, 0.09931, 0.09932", \
+            "0.1808, 0.1829, 0.187, 0.1913, 0.193, 0.1934", \
+            "0.3139, 0.3155, 0.3185, 0.3228, 0.3267, 0.3283" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01779;
-      rise_capacitance : 0.01772;
-      rise_capacitance_range (0.01325, 0.0222);
-      fall_capacitance : 0.01786;
-      fall_capacitance_range (0.01353, 0.0222);
+      capacitance : 0.01781;
+      rise_capacitance : 0.01778;
+      rise_capacitance_range (0.01324, 0.02231);
+      fall_capacitance : 0.01785;
+      fall_capacitance_range (0.01352, 0.02219);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.009989");
+          values ("-0.009975");
         }
         fall_power (scalar) {
-          values ("0.01115");
+          values ("0.01116");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01918;
-      rise_capacitance : 0.01917;
-      rise_capacitance_range (0.01789, 0.02046);
-      fall_capacitance : 0.01918;
-      fall_capacitance_range (0.01789, 0.02046);
+      capacitance : 0.01914;
+      rise_capacitance : 0.01912;
+      rise_capacitance_range (0.01782, 0.02041);
+      fall_capacitance : 0.01917;
+      fall_capacitance_range (0.01788, 0.02045);
     }
   }
 }

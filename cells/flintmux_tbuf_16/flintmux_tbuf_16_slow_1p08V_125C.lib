@@ -83,44 +83,44 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1393, 0.184, 0.3107, 0.6332, 1.36, 2.571", \
-            "0.1676, 0.212, 0.3392, 0.6629, 1.389, 2.6", \
-            "0.2544, 0.3007, 0.4283, 0.7526, 1.479, 2.69", \
-            "0.4413, 0.5073, 0.6446, 0.9694, 1.695, 2.905", \
-            "0.5771, 0.6647, 0.8213, 1.145, 1.871, 3.081" \
+            "0.1452, 0.19, 0.3168, 0.6406, 1.367, 2.578", \
+            "0.1948, 0.2413, 0.3697, 0.6935, 1.42, 2.63", \
+            "0.3176, 0.3766, 0.5106, 0.8349, 1.561, 2.771", \
+            "0.6367, 0.752, 0.9501, 1.283, 2.008, 3.218", \
+            "0.942, 1.114, 1.41, 1.798, 2.526, 3.734" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04227, 0.08609, 0.2535, 0.7141, 1.754, 3.487", \
-            "0.04254, 0.08641, 0.2538, 0.7143, 1.754, 3.487", \
-            "0.04947, 0.08999, 0.2543, 0.7143, 1.754, 3.487", \
-            "0.09384, 0.1273, 0.2695, 0.719, 1.755, 3.487", \
-            "0.1355, 0.1725, 0.2946, 0.7255, 1.76, 3.49" \
+            "0.04255, 0.08629, 0.2536, 0.7142, 1.754, 3.487", \
+            "0.04798, 0.09009, 0.2549, 0.7144, 1.754, 3.487", \
+            "0.07401, 0.1107, 0.2627, 0.7161, 1.754, 3.487", \
+            "0.1622, 0.2175, 0.3352, 0.7333, 1.759, 3.489", \
+            "0.2484, 0.3337, 0.4701, 0.7933, 1.77, 3.493" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1615, 0.2059, 0.3142, 0.5654, 1.126, 2.058", \
-            "0.1871, 0.2312, 0.3397, 0.592, 1.152, 2.084", \
-            "0.2729, 0.318, 0.4274, 0.6804, 1.24, 2.172", \
-            "0.4581, 0.5191, 0.641, 0.8979, 1.459, 2.39", \
-            "0.595, 0.6711, 0.8107, 1.07, 1.631, 2.563" \
+            "0.1657, 0.2103, 0.3189, 0.5715, 1.132, 2.063", \
+            "0.2043, 0.25, 0.36, 0.613, 1.173, 2.105", \
+            "0.3174, 0.3713, 0.4888, 0.7446, 1.304, 2.236", \
+            "0.6315, 0.7238, 0.8968, 1.174, 1.736, 2.667", \
+            "0.9587, 1.095, 1.354, 1.704, 2.279, 3.211" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04709, 0.08223, 0.2011, 0.5278, 1.276, 2.525", \
-            "0.04723, 0.08245, 0.2014, 0.5277, 1.276, 2.525", \
-            "0.05357, 0.0857, 0.2023, 0.528, 1.276, 2.525", \
-            "0.09652, 0.125, 0.2253, 0.5389, 1.28, 2.525", \
-            "0.1338, 0.1669, 0.2555, 0.5495, 1.288, 2.531" \
+            "0.04734, 0.08243, 0.2012, 0.5278, 1.276, 2.525", \
+            "0.05128, 0.08566, 0.2032, 0.5283, 1.276, 2.525", \
+            "0.0727, 0.1043, 0.2148, 0.5325, 1.277, 2.525", \
+            "0.1495, 0.1973, 0.2957, 0.568, 1.289, 2.53", \
+            "0.233, 0.3063, 0.4311, 0.659, 1.315, 2.539" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1933, 0.235, 0.354, 0.6591, 1.343, 2.482", \
-            "0.2265, 0.2684, 0.3882, 0.6924, 1.376, 2.515", \
-            "0.3016, 0.3436, 0.4636, 0.7685, 1.452, 2.591", \
-            "0.4465, 0.4892, 0.6093, 0.9139, 1.598, 2.737", \
-            "0.5557, 0.6, 0.7208, 1.025, 1.709, 2.848" \
+            "0.1961, 0.2379, 0.3573, 0.6639, 1.348, 2.487", \
+            "0.2338, 0.2758, 0.396, 0.7018, 1.385, 2.525", \
+            "0.3167, 0.3588, 0.4785, 0.7832, 1.467, 2.606", \
+            "0.5071, 0.5509, 0.6712, 0.9757, 1.659, 2.799", \
+            "0.6816, 0.7295, 0.8521, 1.156, 1.84, 2.979" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04561, 0.08918, 0.2546, 0.7144, 1.754, 3.488", \
-            "0.04578, 0.08941, 0.255, 0.7144, 1.754, 3.488", \
-            "0.04603, 0.08966, 0.255, 0.7144, 1.754, 3.488", \
-            "0.04777, 0.09087, 0.2552, 0.7144, 1.754, 3.488", \
-            "0.05155, 0.09352, 0.2561, 0.7145, 1.754, 3.488" \
+            "0.04559, 0.08917, 0.2546, 0.7143, 1.754, 3.488", \
+            "0.0457, 0.0894, 0.2551, 0.7144, 1.754, 3.488", \
+            "0.04621, 0.08962, 0.2553, 0.7143, 1.754, 3.488", \
+            "0.05014, 0.09256, 0.2558, 0.7144, 1.754, 3.488", \
+            "0.05879, 0.09965, 0.2589, 0.7149, 1.754, 3.488" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1716, 0.2148, 0.3216, 0.5691, 1.121, 2.039", \
-            "0.2005, 0.2438, 0.3509, 0.5992, 1.15, 2.068", \
-            "0.277, 0.3215, 0.429, 0.6776, 1.229, 2.146", \
-            "0.4486, 0.5088, 0.6309, 0.8841, 1.435, 2.352", \
-            "0.5776, 0.6548, 0.7951, 1.054, 1.606, 2.523" \
+            "0.175, 0.2184, 0.3253, 0.5746, 1.126, 2.044", \
+            "0.213, 0.2568, 0.3644, 0.6131, 1.164, 2.082", \
+            "0.3237, 0.3728, 0.4845, 0.7339, 1.285, 2.202", \
+            "0.6062, 0.6918, 0.8391, 1.1, 1.651, 2.568", \
+            "0.8692, 1.002, 1.212, 1.507, 2.062, 2.978" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05057, 0.08555, 0.2026, 0.5281, 1.276, 2.525", \
-            "0.05061, 0.08578, 0.2028, 0.528, 1.276, 2.525", \
-            "0.05443, 0.08753, 0.2036, 0.5282, 1.276, 2.525", \
-            "0.08857, 0.1197, 0.2252, 0.5377, 1.279, 2.525", \
-            "0.1264, 0.1576, 0.2543, 0.5502, 1.285, 2.529" \
+            "0.05061, 0.08562, 0.2027, 0.5281, 1.276, 2.525", \
+            "0.05185, 0.08669, 0.2033, 0.5282, 1.276, 2.525", \
+            "0.06426, 0.09695, 0.2096, 0.5302, 1.276, 2.525", \
+            "0.1407, 0.1703, 0.26, 0.55, 1.282, 2.527", \
+            "0.2321, 0.2718, 0.3543, 0.5995, 1.296, 2.533" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05198, 0.05198, 0.05198, 0.05198, 0.05198, 0.05198", \
-            "0.08767, 0.08767, 0.08767, 0.08767, 0.08767, 0.08767", \
-            "0.1616, 0.1616, 0.1616, 0.1616, 0.1616, 0.1616", \
-            "0.297, 0.297, 0.297, 0.297, 0.297, 0.297", \
-            "0.3876, 0.3876, 0.3876, 0.3876, 0.3876, 0.3876" \
+            "0.05665, 0.05665, 0.05665, 0.05665, 0.05665, 0.05665", \
+            "0.1006, 0.1006, 0.1006, 0.1006, 0.1006, 0.1006", \
+            "0.1935, 0.1935, 0.1935, 0.1935, 0.1935, 0.1935", \
+            "0.4187, 0.4187, 0.4187, 0.4187, 0.4187, 0.4187", \
+            "0.5986, 0.5986, 0.5986, 0.5986, 0.5986, 0.5986" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03083, 0.03083, 0.03083, 0.03083, 0.03083, 0.03083", \
-            "0.04795, 0.04795, 0.04795, 0.04795, 0.04795, 0.04795", \
-            "0.1194, 0.1194, 0.1194, 0.1194, 0.1194, 0.1194", \
-            "0.3373, 0.3373, 0.3373, 0.3373, 0.3373, 0.3373", \
-            "0.5703, 0.5703, 0.5703, 0.5703, 0.5703, 0.5703" \
+            "0.03369, 0.03369, 0.03369, 0.03369, 0.03369, 0.03369", \
+            "0.06162, 0.06162, 0.06162, 0.06162, 0.06162, 0.06162", \
+            "0.1471, 0.1471, 0.1471, 0.1471, 0.1471, 0.1471", \
+            "0.4529, 0.4529, 0.4529, 0.4529, 0.4529, 0.4529", \
+            "0.8196, 0.8196, 0.8196, 0.8196, 0.8196, 0.8196" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1101, 0.1101, 0.1101, 0.1101, 0.1101, 0.1101", \
-            "0.1442, 0.1442, 0.1442, 0.1442, 0.1442, 0.1442", \
-            "0.216, 0.216, 0.216, 0.216, 0.216, 0.216", \
-            "0.3581, 0.3581, 0.3581, 0.3581, 0.3581, 0.3581", \
-            "0.4625, 0.4625, 0.4625, 0.4625, 0.4625, 0.4625" \
+            "0.1144, 0.1144, 0.1144, 0.1144, 0.1144, 0.1144", \
+            "0.1518, 0.1518, 0.1518, 0.1518, 0.1518, 0.1518", \
+            "0.2297, 0.2297, 0.2297, 0.2297, 0.2297, 0.2297", \
+            "0.4201, 0.4201, 0.4201, 0.4201, 0.4201, 0.4201", \
+            "0.5824, 0.5824, 0.5824, 0.5824, 0.5824, 0.5824" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04993, 0.04993, 0.04993, 0.04993, 0.04993, 0.04993", \
-            "0.05028, 0.05028, 0.05028, 0.05028, 0.05028, 0.05028", \
-            "0.05909, 0.05909, 0.05909, 0.05909, 0.05909, 0.05909", \
-            "0.09854, 0.09854, 0.09854, 0.09854, 0.09854, 0.09854", \
-            "0.1397, 0.1397, 0.1397, 0.1397, 0.1397, 0.1397" \
+            "0.05011, 0.05011, 0.05011, 0.05011, 0.05011, 0.05011", \
+            "0.0527, 0.0527, 0.0527, 0.0527, 0.0527, 0.0527", \
+            "0.06587, 0.06587, 0.06587, 0.06587, 0.06587, 0.06587", \
+            "0.1279, 0.1279, 0.1279, 0.1279, 0.1279, 0.1279", \
+            "0.1966, 0.1966, 0.1966, 0.1966, 0.1966, 0.1966" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03014, 0.03265, 0.03362, 0.03385, 0.03395, 0.03395", \
-            "0.02885, 0.03044, 0.03174, 0.03198, 0.03205, 0.03205", \
-            "0.02741, 0.02866, 0.03034, 0.03149, 0.03193, 0.03206", \
-            "0.03156, 0.03207, 0.03332, 0.03458, 0.03542, 0.03581", \
-            "0.03995, 0.03995, 0.04079, 0.04196, 0.04289, 0.04342" \
+            "0.03037, 0.03302, 0.03453, 0.0342, 0.03401, 0.034", \
+            "0.02849, 0.03014, 0.03198, 0.0328, 0.03299, 0.03304", \
+            "0.02757, 0.02853, 0.03025, 0.03154, 0.03208, 0.03226", \
+            "0.04013, 0.03953, 0.03988, 0.04115, 0.04225, 0.04278", \
+            "0.06333, 0.06171, 0.06162, 0.06269, 0.064, 0.0648" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04839, 0.05527, 0.05638, 0.05609, 0.05619, 0.05535", \
-            "0.0511, 0.05329, 0.0547, 0.0547, 0.05433, 0.0534", \
-            "0.05022, 0.05167, 0.05363, 0.05446, 0.0544, 0.05367", \
-            "0.05558, 0.05538, 0.0565, 0.05781, 0.05832, 0.05795", \
-            "0.06497, 0.06351, 0.06374, 0.06483, 0.06565, 0.06565" \
+            "0.0482, 0.05568, 0.05696, 0.05675, 0.05643, 0.05551", \
+            "0.05078, 0.05301, 0.05487, 0.05546, 0.05511, 0.05432", \
+            "0.04994, 0.05138, 0.05338, 0.05443, 0.05444, 0.05374", \
+            "0.0591, 0.05902, 0.06153, 0.06315, 0.06377, 0.06343", \
+            "0.08474, 0.08259, 0.08272, 0.08481, 0.08608, 0.08626" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04798, 0.05094, 0.05097, 0.05102, 0.05099, 0.05099", \
-            "0.05017, 0.05023, 0.05005, 0.05009, 0.05009, 0.0501", \
-            "0.05012, 0.05012, 0.05034, 0.05014, 0.05014, 0.05015", \
-            "0.05257, 0.05257, 0.05263, 0.0525, 0.0525, 0.05252", \
-            "0.05697, 0.05697, 0.05699, 0.05696, 0.05696, 0.05697" \
+            "0.04783, 0.05106, 0.05117, 0.05096, 0.05096, 0.05097", \
+            "0.05021, 0.05019, 0.05041, 0.05015, 0.05014, 0.05015", \
+            "0.05003, 0.05006, 0.05009, 0.05027, 0.05028, 0.05029", \
+            "0.05228, 0.05275, 0.05326, 0.0533, 0.05331, 0.05331", \
+            "0.05826, 0.05872, 0.05958, 0.05992, 0.05993, 0.05993" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04866, 0.05362, 0.05356, 0.05325, 0.05364, 0.05365", \
-            "0.05253, 0.0526, 0.05249, 0.05231, 0.05231, 0.05232", \
-            "0.05261, 0.05262, 0.05264, 0.05274, 0.05274, 0.05274", \
-            "0.05624, 0.05624, 0.05625, 0.05626, 0.05626, 0.05627", \
-            "0.06371, 0.06371, 0.06372, 0.06373, 0.06374, 0.06374" \
+            "0.04849, 0.05399, 0.0539, 0.05366, 0.05385, 0.05385", \
+            "0.05264, 0.05277, 0.05288, 0.05272, 0.05273, 0.05273", \
+            "0.05256, 0.05268, 0.05271, 0.05278, 0.05279, 0.05279", \
+            "0.05795, 0.05908, 0.06036, 0.06069, 0.06073, 0.06075", \
+            "0.07456, 0.07565, 0.07725, 0.07848, 0.07881, 0.07891" \
           );
         }
       }
@@ -276,14 +276,14 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01647;
-      rise_capacitance : 0.01641;
-      rise_capacitance_range (0.01239, 0.02043);
-      fall_capacitance : 0.01653;
-      fall_capacitance_range (0.01263, 0.02043);
+      capacitance : 0.01645;
+      rise_capacitance : 0.01639;
+      rise_capacitance_range (0.01238, 0.0204);
+      fall_capacitance : 0.01652;
+      fall_capacitance_range (0.01262, 0.02042);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.006255");
+          values ("-0.006253");
         }
         fall_power (scalar) {
           values ("0.006939");
@@ -293,11 +293,11 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01743;
-      rise_capacitance : 0.01742;
-      rise_capacitance_range (0.01619, 0.01866);
-      fall_capacitance : 0.01743;
-      fall_capacitance_range (0.01619, 0.01866);
+      capacitance : 0.01741;
+      rise_capacitance : 0.0174;
+      rise_capacitance_range (0.01617, 0.01863);
+      fall_capacitance : 0.01741;
+      fall_capacitance_range (0.01618, 0.01864);
     }
   }
 }

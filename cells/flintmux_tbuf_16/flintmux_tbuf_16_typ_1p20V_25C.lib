@@ -83,44 +83,44 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08775, 0.1165, 0.1976, 0.4036, 0.867, 1.639", \
-            "0.1165, 0.145, 0.2265, 0.4326, 0.8958, 1.667", \
-            "0.1853, 0.2175, 0.3008, 0.5079, 0.9711, 1.743", \
-            "0.3126, 0.362, 0.4558, 0.6626, 1.126, 1.897", \
-            "0.4055, 0.4711, 0.5843, 0.7934, 1.256, 2.028" \
+            "0.09351, 0.1224, 0.2038, 0.4103, 0.874, 1.646", \
+            "0.1395, 0.1708, 0.2536, 0.4609, 0.924, 1.696", \
+            "0.2385, 0.2838, 0.3748, 0.5822, 1.045, 1.817", \
+            "0.4956, 0.5893, 0.7519, 0.9806, 1.444, 2.215", \
+            "0.7199, 0.8655, 1.115, 1.412, 1.888, 2.659" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02689, 0.05537, 0.1637, 0.4615, 1.134, 2.255", \
-            "0.02716, 0.05569, 0.1639, 0.4619, 1.134, 2.255", \
-            "0.03804, 0.06277, 0.1661, 0.4617, 1.134, 2.255", \
-            "0.07319, 0.0965, 0.1813, 0.4668, 1.137, 2.256", \
-            "0.1041, 0.1323, 0.208, 0.4743, 1.14, 2.258" \
+            "0.02738, 0.05571, 0.1638, 0.4615, 1.134, 2.255", \
+            "0.03405, 0.06043, 0.1655, 0.462, 1.134, 2.255", \
+            "0.05946, 0.08442, 0.1752, 0.4646, 1.135, 2.255", \
+            "0.1311, 0.1798, 0.2611, 0.4907, 1.14, 2.257", \
+            "0.2066, 0.2799, 0.3833, 0.5681, 1.16, 2.262" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1038, 0.1319, 0.1991, 0.3509, 0.6866, 1.245", \
-            "0.1303, 0.1582, 0.2255, 0.3778, 0.7134, 1.272", \
-            "0.1989, 0.2298, 0.3002, 0.4535, 0.7891, 1.347", \
-            "0.3272, 0.3711, 0.4532, 0.6098, 0.9471, 1.506", \
-            "0.4254, 0.4811, 0.5804, 0.7437, 1.08, 1.639" \
+            "0.1075, 0.1358, 0.2031, 0.3554, 0.6916, 1.25", \
+            "0.1457, 0.1755, 0.2447, 0.3979, 0.7335, 1.292", \
+            "0.2393, 0.2783, 0.3564, 0.5129, 0.849, 1.407", \
+            "0.5103, 0.5856, 0.7267, 0.9215, 1.263, 1.823", \
+            "0.7778, 0.9006, 1.123, 1.394, 1.767, 2.329" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02988, 0.05178, 0.1241, 0.3206, 0.7726, 1.528", \
-            "0.0301, 0.05211, 0.1244, 0.321, 0.7727, 1.528", \
-            "0.04078, 0.06012, 0.1285, 0.3218, 0.7727, 1.528", \
-            "0.07267, 0.09292, 0.1501, 0.3323, 0.7785, 1.53", \
-            "0.1013, 0.1259, 0.1794, 0.346, 0.7833, 1.535" \
+            "0.03032, 0.05211, 0.1242, 0.3206, 0.7726, 1.528", \
+            "0.0352, 0.05634, 0.1269, 0.3219, 0.7726, 1.528", \
+            "0.05591, 0.07706, 0.141, 0.3288, 0.7745, 1.528", \
+            "0.1219, 0.1623, 0.2326, 0.3781, 0.7897, 1.535", \
+            "0.1957, 0.2599, 0.3527, 0.4775, 0.8322, 1.548" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1238, 0.1517, 0.2318, 0.4371, 0.8983, 1.665", \
-            "0.1543, 0.1823, 0.2625, 0.4675, 0.9278, 1.695", \
-            "0.2071, 0.2352, 0.3158, 0.5217, 0.982, 1.749", \
-            "0.3049, 0.3339, 0.4147, 0.6203, 1.081, 1.848", \
-            "0.3773, 0.408, 0.4898, 0.6952, 1.155, 1.922" \
+            "0.1263, 0.1541, 0.2344, 0.4409, 0.9024, 1.67", \
+            "0.1594, 0.1874, 0.2682, 0.4751, 0.9354, 1.703", \
+            "0.2217, 0.2498, 0.3304, 0.5364, 0.9967, 1.764", \
+            "0.366, 0.3965, 0.478, 0.6829, 1.143, 1.91", \
+            "0.4832, 0.5182, 0.6021, 0.8074, 1.268, 2.034" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02849, 0.05658, 0.164, 0.4616, 1.134, 2.255", \
-            "0.02857, 0.05673, 0.1642, 0.4617, 1.134, 2.255", \
-            "0.02887, 0.05701, 0.1643, 0.4616, 1.134, 2.255", \
-            "0.03109, 0.0584, 0.1648, 0.4617, 1.134, 2.255", \
-            "0.0348, 0.06136, 0.1657, 0.4621, 1.134, 2.255" \
+            "0.02849, 0.05661, 0.164, 0.4615, 1.134, 2.255", \
+            "0.02862, 0.05678, 0.164, 0.4615, 1.134, 2.255", \
+            "0.02918, 0.05711, 0.1641, 0.4616, 1.134, 2.255", \
+            "0.03417, 0.06089, 0.1657, 0.4619, 1.134, 2.255", \
+            "0.04258, 0.06809, 0.1686, 0.4626, 1.134, 2.255" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1114, 0.1391, 0.2059, 0.3575, 0.6924, 1.249", \
-            "0.1369, 0.1646, 0.2316, 0.3839, 0.7187, 1.276", \
-            "0.1952, 0.2261, 0.2959, 0.4484, 0.7831, 1.34", \
-            "0.3098, 0.3539, 0.4367, 0.5944, 0.9301, 1.487", \
-            "0.3984, 0.4554, 0.5546, 0.721, 1.057, 1.615" \
+            "0.114, 0.1417, 0.2086, 0.3608, 0.6966, 1.254", \
+            "0.1495, 0.1781, 0.2456, 0.3983, 0.733, 1.29", \
+            "0.2363, 0.2718, 0.3456, 0.4998, 0.8345, 1.391", \
+            "0.4547, 0.5255, 0.6406, 0.8136, 1.15, 1.707", \
+            "0.6389, 0.7471, 0.9193, 1.14, 1.495, 2.053" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03196, 0.0538, 0.1249, 0.3208, 0.7726, 1.528", \
-            "0.03197, 0.05381, 0.1251, 0.3212, 0.7726, 1.528", \
-            "0.03907, 0.05989, 0.1286, 0.3216, 0.7726, 1.528", \
-            "0.06756, 0.08731, 0.149, 0.3321, 0.777, 1.529", \
-            "0.09549, 0.1169, 0.1753, 0.3467, 0.7826, 1.533" \
+            "0.03204, 0.05385, 0.1249, 0.3207, 0.7726, 1.528", \
+            "0.03414, 0.05554, 0.1261, 0.3215, 0.7726, 1.528", \
+            "0.04918, 0.06878, 0.1347, 0.3246, 0.7733, 1.528", \
+            "0.1174, 0.1403, 0.1931, 0.3525, 0.7816, 1.531", \
+            "0.1885, 0.2218, 0.2839, 0.422, 0.8105, 1.54" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03605, 0.03605, 0.03605, 0.03605, 0.03605, 0.03605", \
-            "0.06881, 0.06881, 0.06881, 0.06881, 0.06881, 0.06881", \
-            "0.1225, 0.1225, 0.1225, 0.1225, 0.1225, 0.1225", \
-            "0.214, 0.214, 0.214, 0.214, 0.214, 0.214", \
-            "0.2722, 0.2722, 0.2722, 0.2722, 0.2722, 0.2722" \
+            "0.04036, 0.04036, 0.04036, 0.04036, 0.04036, 0.04036", \
+            "0.07917, 0.07917, 0.07917, 0.07917, 0.07917, 0.07917", \
+            "0.1555, 0.1555, 0.1555, 0.1555, 0.1555, 0.1555", \
+            "0.3261, 0.3261, 0.3261, 0.3261, 0.3261, 0.3261", \
+            "0.4317, 0.4317, 0.4317, 0.4317, 0.4317, 0.4317" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01963, 0.01963, 0.01963, 0.01963, 0.01963, 0.01963", \
-            "0.04212, 0.04212, 0.04212, 0.04212, 0.04212, 0.04212", \
-            "0.1055, 0.1055, 0.1055, 0.1055, 0.1055, 0.1055", \
-            "0.2967, 0.2967, 0.2967, 0.2967, 0.2967, 0.2967", \
-            "0.5079, 0.5079, 0.5079, 0.5079, 0.5079, 0.5079" \
+            "0.02376, 0.02376, 0.02376, 0.02376, 0.02376, 0.02376", \
+            "0.05215, 0.05215, 0.05215, 0.05215, 0.05215, 0.05215", \
+            "0.1339, 0.1339, 0.1339, 0.1339, 0.1339, 0.1339", \
+            "0.4205, 0.4205, 0.4205, 0.4205, 0.4205, 0.4205", \
+            "0.7699, 0.7699, 0.7699, 0.7699, 0.7699, 0.7699" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0751, 0.0751, 0.0751, 0.0751, 0.0751, 0.0751", \
-            "0.1056, 0.1056, 0.1056, 0.1056, 0.1056, 0.1056", \
-            "0.1569, 0.1569, 0.1569, 0.1569, 0.1569, 0.1569", \
-            "0.2544, 0.2544, 0.2544, 0.2544, 0.2544, 0.2544", \
-            "0.3245, 0.3245, 0.3245, 0.3245, 0.3245, 0.3245" \
+            "0.07852, 0.07852, 0.07852, 0.07852, 0.07852, 0.07852", \
+            "0.1102, 0.1102, 0.1102, 0.1102, 0.1102, 0.1102", \
+            "0.1714, 0.1714, 0.1714, 0.1714, 0.1714, 0.1714", \
+            "0.3144, 0.3144, 0.3144, 0.3144, 0.3144, 0.3144", \
+            "0.4294, 0.4294, 0.4294, 0.4294, 0.4294, 0.4294" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03391, 0.03391, 0.03391, 0.03391, 0.03391, 0.03391", \
-            "0.03525, 0.03525, 0.03525, 0.03525, 0.03525, 0.03525", \
-            "0.04424, 0.04424, 0.04424, 0.04424, 0.04424, 0.04424", \
-            "0.07696, 0.07696, 0.07696, 0.07696, 0.07696, 0.07696", \
-            "0.1089, 0.1089, 0.1089, 0.1089, 0.1089, 0.1089" \
+            "0.03415, 0.03415, 0.03415, 0.03415, 0.03415, 0.03415", \
+            "0.03709, 0.03709, 0.03709, 0.03709, 0.03709, 0.03709", \
+            "0.05105, 0.05105, 0.05105, 0.05105, 0.05105, 0.05105", \
+            "0.1052, 0.1052, 0.1052, 0.1052, 0.1052, 0.1052", \
+            "0.1615, 0.1615, 0.1615, 0.1615, 0.1615, 0.1615" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03806, 0.04071, 0.04221, 0.04249, 0.04251, 0.04253", \
-            "0.03521, 0.03721, 0.03933, 0.03971, 0.03999, 0.04008", \
-            "0.03523, 0.03654, 0.03864, 0.0404, 0.04121, 0.04151", \
-            "0.04815, 0.04831, 0.04958, 0.05119, 0.05242, 0.05306", \
-            "0.06908, 0.06868, 0.06945, 0.07089, 0.07221, 0.07299" \
+            "0.03815, 0.04073, 0.04271, 0.04312, 0.04279, 0.0428", \
+            "0.03485, 0.03676, 0.03925, 0.04072, 0.04115, 0.04128", \
+            "0.03723, 0.03778, 0.03964, 0.04157, 0.04256, 0.04295", \
+            "0.07476, 0.07335, 0.07352, 0.07507, 0.07682, 0.0778", \
+            "0.1316, 0.1294, 0.129, 0.1305, 0.1325, 0.1339" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06587, 0.06953, 0.07133, 0.07148, 0.06958, 0.06875", \
-            "0.06412, 0.06665, 0.06888, 0.06915, 0.06825, 0.06687", \
-            "0.06527, 0.06649, 0.06889, 0.07071, 0.07065, 0.06893", \
-            "0.08039, 0.07931, 0.08027, 0.08194, 0.08278, 0.08222", \
-            "0.1024, 0.1001, 0.1002, 0.1016, 0.1028, 0.103" \
+            "0.06604, 0.06982, 0.07177, 0.07173, 0.07053, 0.06905", \
+            "0.06373, 0.06622, 0.06886, 0.06968, 0.06925, 0.06773", \
+            "0.06559, 0.06682, 0.0692, 0.07084, 0.07083, 0.06964", \
+            "0.09747, 0.09626, 0.09988, 0.1039, 0.1054, 0.105", \
+            "0.1561, 0.1543, 0.1554, 0.1597, 0.1629, 0.1637" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06503, 0.06504, 0.0651, 0.06509, 0.06513, 0.06577", \
-            "0.06427, 0.06423, 0.06429, 0.06392, 0.0639, 0.06373", \
-            "0.06519, 0.06518, 0.06514, 0.06544, 0.06548, 0.06561", \
-            "0.07273, 0.07273, 0.07276, 0.07225, 0.07225, 0.07278", \
-            "0.08453, 0.08452, 0.0845, 0.08452, 0.08453, 0.08452" \
+            "0.06513, 0.06518, 0.06513, 0.06456, 0.06501, 0.06528", \
+            "0.06424, 0.06422, 0.06416, 0.06353, 0.06351, 0.06385", \
+            "0.06506, 0.06517, 0.06507, 0.06504, 0.06504, 0.06527", \
+            "0.07404, 0.07475, 0.07591, 0.07642, 0.07633, 0.07637", \
+            "0.09163, 0.09217, 0.09345, 0.09443, 0.09449, 0.09445" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06743, 0.06807, 0.06802, 0.06794, 0.06816, 0.06816", \
-            "0.06701, 0.06709, 0.06722, 0.06639, 0.06645, 0.06645", \
-            "0.06831, 0.06831, 0.06834, 0.06826, 0.06827, 0.06828", \
-            "0.08075, 0.08074, 0.08075, 0.0808, 0.08079, 0.0808", \
-            "0.1015, 0.1016, 0.1017, 0.1017, 0.1017, 0.1017" \
+            "0.06769, 0.06841, 0.06844, 0.06814, 0.06818, 0.06819", \
+            "0.06704, 0.06714, 0.06714, 0.06787, 0.06786, 0.06786", \
+            "0.06872, 0.06904, 0.06916, 0.06923, 0.06924, 0.06925", \
+            "0.0916, 0.09332, 0.09613, 0.09788, 0.09821, 0.0983", \
+            "0.1382, 0.1397, 0.1421, 0.145, 0.1465, 0.147" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01711;
-      rise_capacitance : 0.01704;
-      rise_capacitance_range (0.01281, 0.02128);
-      fall_capacitance : 0.01717;
-      fall_capacitance_range (0.01306, 0.02128);
+      capacitance : 0.01709;
+      rise_capacitance : 0.01703;
+      rise_capacitance_range (0.0128, 0.02126);
+      fall_capacitance : 0.01715;
+      fall_capacitance_range (0.01305, 0.02124);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.008003");
+          values ("-0.007998");
         }
         fall_power (scalar) {
-          values ("0.008874");
+          values ("0.008877");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01826;
-      rise_capacitance : 0.01826;
-      rise_capacitance_range (0.01699, 0.01952);
-      fall_capacitance : 0.01826;
-      fall_capacitance_range (0.01699, 0.01952);
+      capacitance : 0.01828;
+      rise_capacitance : 0.0183;
+      rise_capacitance_range (0.01704, 0.01956);
+      fall_capacitance : 0.01825;
+      fall_capacitance_range (0.01699, 0.01951);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05243, 0.07354, 0.1432, 0.3232, 0.7273, 1.4", \
-            "0.08279, 0.1031, 0.1728, 0.3524, 0.7572, 1.43", \
-            "0.1337, 0.1559, 0.2244, 0.4051, 0.8092, 1.482", \
-            "0.2275, 0.2563, 0.3288, 0.507, 0.91, 1.582", \
-            "0.2978, 0.3304, 0.4132, 0.5922, 0.9956, 1.667" \
+            "0.056, 0.07705, 0.1467, 0.3271, 0.7314, 1.404", \
+            "0.09069, 0.1122, 0.1817, 0.3627, 0.7671, 1.44", \
+            "0.1588, 0.1857, 0.257, 0.4363, 0.84, 1.513", \
+            "0.3292, 0.369, 0.4712, 0.6634, 1.066, 1.737", \
+            "0.4701, 0.5199, 0.6516, 0.887, 1.305, 1.976" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02053, 0.04498, 0.1401, 0.3946, 0.9674, 1.922", \
-            "0.02201, 0.04543, 0.1402, 0.3947, 0.9674, 1.922", \
-            "0.03166, 0.05162, 0.1415, 0.3952, 0.9673, 1.922", \
-            "0.05662, 0.07671, 0.1523, 0.3983, 0.9684, 1.922", \
-            "0.0816, 0.1019, 0.1735, 0.4071, 0.9727, 1.923" \
+            "0.02105, 0.04519, 0.1401, 0.3946, 0.9673, 1.922", \
+            "0.02575, 0.0478, 0.1406, 0.395, 0.9672, 1.922", \
+            "0.04019, 0.062, 0.145, 0.3958, 0.9674, 1.922", \
+            "0.08449, 0.1126, 0.1971, 0.4166, 0.9712, 1.922", \
+            "0.1299, 0.164, 0.2661, 0.4813, 0.9971, 1.928" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05741, 0.07441, 0.1245, 0.251, 0.5356, 1.009", \
-            "0.08738, 0.104, 0.1542, 0.2805, 0.5651, 1.037", \
-            "0.1392, 0.1583, 0.2094, 0.3367, 0.6206, 1.094", \
-            "0.2298, 0.2544, 0.3132, 0.4399, 0.7227, 1.195", \
-            "0.294, 0.3224, 0.3914, 0.5228, 0.8072, 1.279" \
+            "0.06001, 0.07711, 0.1273, 0.2544, 0.5389, 1.012", \
+            "0.09348, 0.1114, 0.1623, 0.29, 0.574, 1.047", \
+            "0.1609, 0.1835, 0.239, 0.3657, 0.6495, 1.122", \
+            "0.3258, 0.3611, 0.4473, 0.5973, 0.8845, 1.356", \
+            "0.4401, 0.486, 0.6011, 0.7967, 1.114, 1.592" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01842, 0.03448, 0.09735, 0.2689, 0.6556, 1.3", \
-            "0.0196, 0.03511, 0.09764, 0.2695, 0.6557, 1.3", \
-            "0.03029, 0.04386, 0.1009, 0.27, 0.6555, 1.3", \
-            "0.05684, 0.07023, 0.118, 0.2759, 0.6582, 1.301", \
-            "0.08208, 0.09594, 0.143, 0.2896, 0.665, 1.304" \
+            "0.01883, 0.03478, 0.09741, 0.2689, 0.6556, 1.3", \
+            "0.02292, 0.03804, 0.09861, 0.2696, 0.6556, 1.3", \
+            "0.03765, 0.05268, 0.1067, 0.2717, 0.6561, 1.3", \
+            "0.08329, 0.1041, 0.1632, 0.3055, 0.6659, 1.302", \
+            "0.1297, 0.1571, 0.2313, 0.3803, 0.7114, 1.319" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02749, 0.04647, 0.1142, 0.2934, 0.6968, 1.369", \
-            "0.0413, 0.06596, 0.1357, 0.3153, 0.7187, 1.391", \
-            "0.04121, 0.08871, 0.1904, 0.3789, 0.7831, 1.456", \
-            "-0.09048, 0.02885, 0.2545, 0.5692, 1.036, 1.712", \
-            "-0.3582, -0.1626, 0.1992, 0.6721, 1.292, 2.047" \
+            "0.02959, 0.04926, 0.1174, 0.2973, 0.7011, 1.373", \
+            "0.04746, 0.0767, 0.1548, 0.3361, 0.7397, 1.412", \
+            "0.03571, 0.09579, 0.2258, 0.4353, 0.8457, 1.519", \
+            "-0.288, -0.09929, 0.2892, 0.7059, 1.23, 1.945", \
+            "-0.7749, -0.589, 0.1143, 0.8106, 1.555, 2.392" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02006, 0.04465, 0.1401, 0.3947, 0.9675, 1.922", \
-            "0.02804, 0.05081, 0.1408, 0.395, 0.9675, 1.922", \
-            "0.05844, 0.08776, 0.1711, 0.4006, 0.9674, 1.922", \
-            "0.1616, 0.2148, 0.3303, 0.5517, 1.029, 1.929", \
-            "0.2792, 0.3561, 0.5148, 0.7734, 1.246, 2.046" \
+            "0.02119, 0.04545, 0.1403, 0.3948, 0.9676, 1.922", \
+            "0.03423, 0.06017, 0.1488, 0.3964, 0.9681, 1.922", \
+            "0.07485, 0.1145, 0.2078, 0.4252, 0.9752, 1.924", \
+            "0.1924, 0.2606, 0.4662, 0.6766, 1.125, 1.999", \
+            "0.3349, 0.4012, 0.6807, 1.065, 1.448, 2.227" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04738, 0.0633, 0.1126, 0.2392, 0.5237, 0.9967", \
-            "0.07362, 0.09005, 0.1398, 0.2661, 0.5511, 1.024", \
-            "0.1105, 0.1294, 0.181, 0.3089, 0.5929, 1.066", \
-            "0.1698, 0.1973, 0.2575, 0.3875, 0.6724, 1.146", \
-            "0.2047, 0.241, 0.3128, 0.4489, 0.7368, 1.211" \
+            "0.05104, 0.06703, 0.1164, 0.2434, 0.5292, 1.002", \
+            "0.08066, 0.09762, 0.1479, 0.2756, 0.56, 1.033", \
+            "0.1238, 0.1444, 0.1975, 0.3252, 0.6094, 1.082", \
+            "0.203, 0.2382, 0.3109, 0.4482, 0.7348, 1.209", \
+            "0.2274, 0.2798, 0.3808, 0.543, 0.842, 1.319" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01647, 0.034, 0.09738, 0.2689, 0.6557, 1.3", \
-            "0.0172, 0.0345, 0.09768, 0.2692, 0.6556, 1.3", \
-            "0.02119, 0.03765, 0.09905, 0.2698, 0.6558, 1.3", \
-            "0.0341, 0.05023, 0.1065, 0.272, 0.6566, 1.3", \
-            "0.04775, 0.06461, 0.1188, 0.2785, 0.6598, 1.302" \
+            "0.01655, 0.03406, 0.0974, 0.2689, 0.6557, 1.3", \
+            "0.0179, 0.03513, 0.09803, 0.2692, 0.6557, 1.3", \
+            "0.02344, 0.04001, 0.1001, 0.2696, 0.656, 1.3", \
+            "0.04416, 0.06286, 0.1199, 0.2791, 0.6584, 1.301", \
+            "0.06918, 0.09267, 0.1552, 0.3064, 0.672, 1.306" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03571, 0.03571, 0.03571, 0.03571, 0.03571, 0.03571", \
-            "0.06033, 0.06033, 0.06033, 0.06033, 0.06033, 0.06033", \
-            "0.09187, 0.09187, 0.09187, 0.09187, 0.09187, 0.09187", \
-            "0.1514, 0.1514, 0.1514, 0.1514, 0.1514, 0.1514", \
-            "0.193, 0.193, 0.193, 0.193, 0.193, 0.193" \
+            "0.03793, 0.03793, 0.03793, 0.03793, 0.03793, 0.03793", \
+            "0.06136, 0.06136, 0.06136, 0.06136, 0.06136, 0.06136", \
+            "0.1005, 0.1005, 0.1005, 0.1005, 0.1005, 0.1005", \
+            "0.1896, 0.1896, 0.1896, 0.1896, 0.1896, 0.1896", \
+            "0.2636, 0.2636, 0.2636, 0.2636, 0.2636, 0.2636" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01849, 0.01849, 0.01849, 0.01849, 0.01849, 0.01849", \
-            "0.03601, 0.03601, 0.03601, 0.03601, 0.03601, 0.03601", \
-            "0.07007, 0.07007, 0.07007, 0.07007, 0.07007, 0.07007", \
-            "0.1714, 0.1714, 0.1714, 0.1714, 0.1714, 0.1714", \
-            "0.2799, 0.2799, 0.2799, 0.2799, 0.2799, 0.2799" \
+            "0.02084, 0.02084, 0.02084, 0.02084, 0.02084, 0.02084", \
+            "0.03685, 0.03685, 0.03685, 0.03685, 0.03685, 0.03685", \
+            "0.07764, 0.07764, 0.07764, 0.07764, 0.07764, 0.07764", \
+            "0.2185, 0.2185, 0.2185, 0.2185, 0.2185, 0.2185", \
+            "0.3952, 0.3952, 0.3952, 0.3952, 0.3952, 0.3952" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01942, 0.01942, 0.01942, 0.01942, 0.01942, 0.01942", \
-            "0.02394, 0.02394, 0.02394, 0.02394, 0.02394, 0.02394", \
-            "0.04717, 0.04717, 0.04717, 0.04717, 0.04717, 0.04717", \
-            "0.1425, 0.1425, 0.1425, 0.1425, 0.1425, 0.1425", \
-            "0.2704, 0.2704, 0.2704, 0.2704, 0.2704, 0.2704" \
+            "0.01939, 0.01939, 0.01939, 0.01939, 0.01939, 0.01939", \
+            "0.02385, 0.02385, 0.02385, 0.02385, 0.02385, 0.02385", \
+            "0.05511, 0.05511, 0.05511, 0.05511, 0.05511, 0.05511", \
+            "0.3401, 0.3401, 0.3401, 0.3401, 0.3401, 0.3401", \
+            "0.6381, 0.6381, 0.6381, 0.6381, 0.6381, 0.6381" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02549, 0.02549, 0.02549, 0.02549, 0.02549, 0.02549", \
-            "0.079, 0.079, 0.079, 0.079, 0.079, 0.079", \
-            "0.251, 0.251, 0.251, 0.251, 0.251, 0.251", \
-            "0.944, 0.944, 0.944, 0.944, 0.944, 0.944", \
-            "1.868, 1.868, 1.868, 1.868, 1.868, 1.868" \
+            "0.02356, 0.02356, 0.02356, 0.02356, 0.02356, 0.02356", \
+            "0.07567, 0.07567, 0.07567, 0.07567, 0.07567, 0.07567", \
+            "0.2556, 0.2556, 0.2556, 0.2556, 0.2556, 0.2556", \
+            "1.158, 1.158, 1.158, 1.158, 1.158, 1.158", \
+            "2.307, 2.307, 2.307, 2.307, 2.307, 2.307" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01757, 0.01903, 0.02035, 0.02066, 0.02107, 0.02118", \
-            "0.01727, 0.01807, 0.01962, 0.02009, 0.02036, 0.02045", \
-            "0.01985, 0.01976, 0.02059, 0.02178, 0.022, 0.02222", \
-            "0.03541, 0.03294, 0.03203, 0.03239, 0.03297, 0.03334", \
-            "0.05798, 0.05311, 0.05029, 0.04957, 0.04976, 0.05006" \
+            "0.01759, 0.01894, 0.02041, 0.02101, 0.021, 0.02103", \
+            "0.0174, 0.01799, 0.01943, 0.02091, 0.02116, 0.02066", \
+            "0.02175, 0.02111, 0.02163, 0.02265, 0.02333, 0.02357", \
+            "0.05399, 0.04976, 0.04648, 0.04578, 0.04599, 0.04627", \
+            "0.1008, 0.0951, 0.08714, 0.08293, 0.08122, 0.08067" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02562, 0.02706, 0.02835, 0.02868, 0.02787, 0.02749", \
-            "0.02544, 0.02634, 0.02788, 0.02832, 0.02824, 0.02766", \
-            "0.02855, 0.02826, 0.02924, 0.03038, 0.03027, 0.02988", \
-            "0.04517, 0.04193, 0.0409, 0.04141, 0.04194, 0.04185", \
-            "0.06796, 0.06274, 0.05911, 0.05866, 0.05898, 0.0591" \
+            "0.02568, 0.02706, 0.02842, 0.02886, 0.02867, 0.02815", \
+            "0.02554, 0.02624, 0.02774, 0.02877, 0.02894, 0.02842", \
+            "0.02977, 0.02895, 0.02969, 0.03069, 0.03095, 0.03056", \
+            "0.06065, 0.05667, 0.05341, 0.05337, 0.05381, 0.05376", \
+            "0.1075, 0.1024, 0.09418, 0.09031, 0.08932, 0.08897" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04203, 0.04203, 0.04209, 0.04198, 0.04223, 0.04224", \
-            "0.04228, 0.04231, 0.04258, 0.04287, 0.04295, 0.04295", \
-            "0.04482, 0.04482, 0.04489, 0.04494, 0.04493, 0.04493", \
-            "0.05735, 0.05729, 0.05728, 0.05728, 0.05727, 0.05726", \
-            "0.075, 0.07496, 0.07488, 0.07487, 0.07486, 0.07486" \
+            "0.04213, 0.04213, 0.04211, 0.04163, 0.04195, 0.04195", \
+            "0.04243, 0.04249, 0.04262, 0.04288, 0.04287, 0.04287", \
+            "0.04517, 0.04603, 0.04637, 0.04628, 0.04627, 0.04627", \
+            "0.06406, 0.0679, 0.06726, 0.06629, 0.06628, 0.06624", \
+            "0.09048, 0.09954, 0.1057, 0.0967, 0.09496, 0.09478" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04131, 0.04131, 0.04134, 0.0413, 0.04147, 0.04145", \
-            "0.04154, 0.04154, 0.04164, 0.04156, 0.0413, 0.0413", \
-            "0.04406, 0.04406, 0.04404, 0.0439, 0.04434, 0.04435", \
-            "0.0564, 0.05642, 0.05642, 0.05638, 0.05632, 0.05632", \
-            "0.0739, 0.07393, 0.07396, 0.07403, 0.07406, 0.07406" \
+            "0.04139, 0.04138, 0.04138, 0.04081, 0.04126, 0.04148", \
+            "0.04154, 0.04158, 0.04154, 0.04253, 0.04275, 0.04275", \
+            "0.04327, 0.04409, 0.04482, 0.04511, 0.04509, 0.0451", \
+            "0.05747, 0.05841, 0.06069, 0.063, 0.06351, 0.06353", \
+            "0.08356, 0.08426, 0.08586, 0.08848, 0.09029, 0.0906" \
           );
         }
       }
@@ -276,17 +276,17 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004807;
-      rise_capacitance : 0.004806;
-      rise_capacitance_range (0.004806, 0.004806);
-      fall_capacitance : 0.004807;
-      fall_capacitance_range (0.004807, 0.004807);
+      capacitance : 0.004815;
+      rise_capacitance : 0.004814;
+      rise_capacitance_range (0.004813, 0.004815);
+      fall_capacitance : 0.004816;
+      fall_capacitance_range (0.004812, 0.004819);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001246");
+          values ("0.001281");
         }
         fall_power (scalar) {
-          values ("0.01469");
+          values ("0.01476");
         }
       }
     }
@@ -295,7 +295,7 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
       max_transition : 2.5074;
       capacitance : 0.01129;
       rise_capacitance : 0.01129;
-      rise_capacitance_range (0.01121, 0.01137);
+      rise_capacitance_range (0.01122, 0.01136);
       fall_capacitance : 0.0113;
       fall_capacitance_range (0.01121, 0.01138);
     }

@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.116, 0.1672, 0.3401, 0.7906, 1.804, 3.492", \
-            "0.1512, 0.2018, 0.3753, 0.8266, 1.839, 3.527", \
-            "0.2452, 0.2946, 0.4673, 0.92, 1.933, 3.621", \
-            "0.4446, 0.5049, 0.6744, 1.124, 2.137, 3.824", \
-            "0.5921, 0.6665, 0.8424, 1.288, 2.298, 3.984" \
+            "0.1207, 0.1718, 0.3449, 0.7966, 1.809, 3.497", \
+            "0.1671, 0.2179, 0.3912, 0.8434, 1.856, 3.543", \
+            "0.275, 0.3294, 0.5015, 0.9528, 1.966, 3.653", \
+            "0.5556, 0.6385, 0.83, 1.277, 2.287, 3.973", \
+            "0.8194, 0.9267, 1.172, 1.631, 2.637, 4.321" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04731, 0.1076, 0.3396, 0.959, 2.352, 4.675", \
-            "0.04742, 0.1077, 0.3398, 0.9591, 2.352, 4.675", \
-            "0.05417, 0.1095, 0.3399, 0.959, 2.352, 4.675", \
-            "0.0957, 0.1381, 0.3461, 0.9605, 2.352, 4.675", \
-            "0.1364, 0.1802, 0.3612, 0.9646, 2.354, 4.675" \
+            "0.04756, 0.1077, 0.3396, 0.959, 2.352, 4.675", \
+            "0.05144, 0.1091, 0.3398, 0.9591, 2.352, 4.675", \
+            "0.06888, 0.119, 0.3415, 0.9592, 2.352, 4.675", \
+            "0.1343, 0.188, 0.3707, 0.9638, 2.353, 4.675", \
+            "0.2021, 0.2696, 0.4502, 0.9853, 2.357, 4.676" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1277, 0.1671, 0.2857, 0.5897, 1.274, 2.412", \
-            "0.1618, 0.201, 0.3199, 0.6248, 1.308, 2.447", \
-            "0.2584, 0.2978, 0.417, 0.7226, 1.406, 2.545", \
-            "0.4653, 0.5163, 0.6403, 0.9436, 1.626, 2.764", \
-            "0.6153, 0.6776, 0.8141, 1.115, 1.795, 2.931" \
+            "0.1308, 0.1703, 0.2893, 0.5948, 1.279, 2.417", \
+            "0.1721, 0.212, 0.3316, 0.6369, 1.32, 2.459", \
+            "0.2794, 0.3237, 0.4452, 0.7498, 1.433, 2.571", \
+            "0.5639, 0.6318, 0.7813, 1.087, 1.767, 2.904", \
+            "0.8334, 0.9238, 1.123, 1.46, 2.138, 3.272" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04272, 0.07988, 0.227, 0.6278, 1.531, 3.035", \
-            "0.0429, 0.08005, 0.2275, 0.6279, 1.531, 3.035", \
-            "0.04953, 0.0833, 0.2276, 0.628, 1.531, 3.035", \
-            "0.09349, 0.121, 0.2431, 0.6316, 1.531, 3.035", \
-            "0.1357, 0.1645, 0.2694, 0.6394, 1.535, 3.037" \
+            "0.04294, 0.08004, 0.227, 0.6279, 1.531, 3.035", \
+            "0.04587, 0.08216, 0.2279, 0.6279, 1.531, 3.035", \
+            "0.06134, 0.0944, 0.2322, 0.6284, 1.531, 3.035", \
+            "0.1269, 0.1636, 0.2774, 0.6408, 1.533, 3.036", \
+            "0.1972, 0.245, 0.3657, 0.6847, 1.543, 3.039" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05729, 0.1021, 0.2656, 0.7013, 1.681, 3.314", \
-            "0.08683, 0.1325, 0.2969, 0.7321, 1.712, 3.345", \
-            "0.136, 0.2025, 0.3766, 0.8131, 1.793, 3.426", \
-            "0.1725, 0.3273, 0.6343, 1.132, 2.115, 3.749", \
-            "0.09339, 0.3509, 0.828, 1.5, 2.541, 4.178" \
+            "0.05968, 0.105, 0.2691, 0.7062, 1.686, 3.319", \
+            "0.09858, 0.1505, 0.3187, 0.7542, 1.734, 3.367", \
+            "0.1679, 0.253, 0.4591, 0.9037, 1.884, 3.518", \
+            "0.1588, 0.373, 0.8063, 1.386, 2.408, 4.046", \
+            "0.004453, 0.3645, 1.093, 1.918, 3.08, 4.762" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04763, 0.1073, 0.3397, 0.9594, 2.353, 4.677", \
-            "0.04878, 0.1074, 0.3399, 0.9595, 2.353, 4.677", \
-            "0.07701, 0.1346, 0.3449, 0.9595, 2.353, 4.676", \
-            "0.1974, 0.283, 0.4938, 1.01, 2.353, 4.676", \
-            "0.3436, 0.4639, 0.7173, 1.217, 2.42, 4.677" \
+            "0.04782, 0.1076, 0.3398, 0.9595, 2.353, 4.677", \
+            "0.05698, 0.1162, 0.3425, 0.9599, 2.354, 4.677", \
+            "0.1031, 0.1712, 0.3787, 0.9667, 2.355, 4.678", \
+            "0.2798, 0.415, 0.6481, 1.118, 2.406, 4.691", \
+            "0.4618, 0.6759, 1.044, 1.436, 2.595, 4.776" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1075, 0.1445, 0.2612, 0.5631, 1.244, 2.375", \
-            "0.1416, 0.1787, 0.2958, 0.5981, 1.277, 2.408", \
-            "0.2242, 0.2632, 0.3816, 0.6846, 1.364, 2.495", \
-            "0.3794, 0.4294, 0.5559, 0.8609, 1.541, 2.672", \
-            "0.4867, 0.5497, 0.6892, 0.9966, 1.678, 2.81" \
+            "0.1114, 0.1484, 0.2655, 0.5687, 1.248, 2.379", \
+            "0.1571, 0.1947, 0.3124, 0.6152, 1.294, 2.426", \
+            "0.253, 0.2939, 0.4137, 0.7174, 1.397, 2.528", \
+            "0.4419, 0.5002, 0.6357, 0.9428, 1.623, 2.755", \
+            "0.5961, 0.6764, 0.8409, 1.16, 1.842, 2.975" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03852, 0.07909, 0.2271, 0.628, 1.531, 3.036", \
-            "0.03865, 0.07923, 0.2276, 0.6281, 1.531, 3.036", \
-            "0.04138, 0.0812, 0.228, 0.6281, 1.531, 3.036", \
-            "0.05866, 0.09568, 0.2339, 0.6298, 1.532, 3.036", \
-            "0.07824, 0.115, 0.2447, 0.6312, 1.533, 3.037" \
+            "0.03854, 0.07911, 0.2271, 0.6279, 1.531, 3.036", \
+            "0.03928, 0.07978, 0.2276, 0.6282, 1.531, 3.036", \
+            "0.04427, 0.08344, 0.2294, 0.6286, 1.531, 3.036", \
+            "0.06971, 0.108, 0.2414, 0.6311, 1.532, 3.036", \
+            "0.101, 0.1429, 0.2705, 0.6405, 1.534, 3.038" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07211, 0.07211, 0.07211, 0.07211, 0.07211, 0.07211", \
-            "0.107, 0.107, 0.107, 0.107, 0.107, 0.107", \
-            "0.168, 0.168, 0.168, 0.168, 0.168, 0.168", \
-            "0.2852, 0.2852, 0.2852, 0.2852, 0.2852, 0.2852", \
-            "0.3684, 0.3684, 0.3684, 0.3684, 0.3684, 0.3684" \
+            "0.07595, 0.07595, 0.07595, 0.07595, 0.07595, 0.07595", \
+            "0.1102, 0.1102, 0.1102, 0.1102, 0.1102, 0.1102", \
+            "0.1695, 0.1695, 0.1695, 0.1695, 0.1695, 0.1695", \
+            "0.3169, 0.3169, 0.3169, 0.3169, 0.3169, 0.3169", \
+            "0.437, 0.437, 0.437, 0.437, 0.437, 0.437" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04334, 0.04334, 0.04334, 0.04334, 0.04334, 0.04334", \
-            "0.05706, 0.05706, 0.05706, 0.05706, 0.05706, 0.05706", \
-            "0.1053, 0.1053, 0.1053, 0.1053, 0.1053, 0.1053", \
-            "0.2498, 0.2498, 0.2498, 0.2498, 0.2498, 0.2498", \
-            "0.3986, 0.3986, 0.3986, 0.3986, 0.3986, 0.3986" \
+            "0.04463, 0.04463, 0.04463, 0.04463, 0.04463, 0.04463", \
+            "0.06175, 0.06175, 0.06175, 0.06175, 0.06175, 0.06175", \
+            "0.1063, 0.1063, 0.1063, 0.1063, 0.1063, 0.1063", \
+            "0.2781, 0.2781, 0.2781, 0.2781, 0.2781, 0.2781", \
+            "0.4735, 0.4735, 0.4735, 0.4735, 0.4735, 0.4735" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03884, 0.03884, 0.03884, 0.03884, 0.03884, 0.03884", \
-            "0.04452, 0.04452, 0.04452, 0.04452, 0.04452, 0.04452", \
-            "0.03839, 0.03839, 0.03839, 0.03839, 0.03839, 0.03839", \
-            "0.04986, 0.04986, 0.04986, 0.04986, 0.04986, 0.04986", \
-            "0.06604, 0.06604, 0.06604, 0.06604, 0.06604, 0.06604" \
+            "0.0411, 0.0411, 0.0411, 0.0411, 0.0411, 0.0411", \
+            "0.04227, 0.04227, 0.04227, 0.04227, 0.04227, 0.04227", \
+            "0.03832, 0.03832, 0.03832, 0.03832, 0.03832, 0.03832", \
+            "0.05221, 0.05221, 0.05221, 0.05221, 0.05221, 0.05221", \
+            "0.07752, 0.07752, 0.07752, 0.07752, 0.07752, 0.07752" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04011, 0.04011, 0.04011, 0.04011, 0.04011, 0.04011", \
-            "0.09744, 0.09744, 0.09744, 0.09744, 0.09744, 0.09744", \
-            "0.2489, 0.2489, 0.2489, 0.2489, 0.2489, 0.2489", \
-            "0.896, 0.896, 0.896, 0.896, 0.896, 0.896", \
-            "1.76, 1.76, 1.76, 1.76, 1.76, 1.76" \
+            "0.03995, 0.03995, 0.03995, 0.03995, 0.03995, 0.03995", \
+            "0.08941, 0.08941, 0.08941, 0.08941, 0.08941, 0.08941", \
+            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
+            "0.9081, 0.9081, 0.9081, 0.9081, 0.9081, 0.9081", \
+            "1.818, 1.818, 1.818, 1.818, 1.818, 1.818" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01135, 0.01231, 0.01294, 0.01326, 0.0132, 0.01321", \
-            "0.01107, 0.01182, 0.01246, 0.01265, 0.01273, 0.01275", \
-            "0.01082, 0.01128, 0.01215, 0.0127, 0.01293, 0.01301", \
-            "0.01225, 0.01223, 0.01268, 0.01329, 0.01371, 0.0139", \
-            "0.01504, 0.01454, 0.01462, 0.01509, 0.01555, 0.0158" \
+            "0.01142, 0.0124, 0.01323, 0.01339, 0.01347, 0.01349", \
+            "0.011, 0.01172, 0.01271, 0.01305, 0.01318, 0.01322", \
+            "0.01086, 0.01121, 0.01204, 0.01263, 0.01288, 0.01297", \
+            "0.01355, 0.0131, 0.01328, 0.01388, 0.01434, 0.01456", \
+            "0.01944, 0.01807, 0.01756, 0.01788, 0.01836, 0.01866" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01606, 0.0172, 0.01788, 0.01799, 0.01801, 0.01775", \
-            "0.01594, 0.01679, 0.01746, 0.01756, 0.01757, 0.01736", \
-            "0.01572, 0.01628, 0.0172, 0.01765, 0.01774, 0.01761", \
-            "0.01728, 0.01716, 0.01771, 0.01835, 0.01864, 0.01862", \
-            "0.0202, 0.01943, 0.01951, 0.02006, 0.02046, 0.02055" \
+            "0.01613, 0.0173, 0.01803, 0.01815, 0.01812, 0.01799", \
+            "0.0159, 0.01673, 0.01762, 0.01795, 0.01778, 0.01777", \
+            "0.01575, 0.01621, 0.01712, 0.01762, 0.01772, 0.0176", \
+            "0.01803, 0.01765, 0.01805, 0.0187, 0.01904, 0.01905", \
+            "0.02393, 0.02258, 0.02209, 0.02259, 0.02307, 0.02321" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02588, 0.02579, 0.02588, 0.02575, 0.02575, 0.02575", \
-            "0.02557, 0.02557, 0.02524, 0.02534, 0.02534, 0.02534", \
-            "0.02566, 0.02566, 0.02574, 0.02573, 0.02573, 0.02573", \
-            "0.02696, 0.02696, 0.02697, 0.02697, 0.02696, 0.02697", \
-            "0.02915, 0.02914, 0.02914, 0.02914, 0.02914, 0.02914" \
+            "0.02599, 0.02598, 0.02624, 0.02587, 0.02587, 0.02587", \
+            "0.02561, 0.02561, 0.02545, 0.02556, 0.02556, 0.02556", \
+            "0.02539, 0.02573, 0.02584, 0.02584, 0.02584, 0.02584", \
+            "0.02562, 0.02697, 0.02791, 0.028, 0.02799, 0.02799", \
+            "0.03072, 0.03224, 0.03178, 0.03181, 0.0318, 0.03179" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02554, 0.0256, 0.02561, 0.02578, 0.02577, 0.02577", \
-            "0.0253, 0.0253, 0.02511, 0.02507, 0.02507, 0.02507", \
-            "0.02538, 0.02538, 0.02543, 0.02555, 0.02556, 0.02556", \
-            "0.02667, 0.02667, 0.02667, 0.02666, 0.02666, 0.02667", \
-            "0.02882, 0.02882, 0.02882, 0.02882, 0.02882, 0.02882" \
+            "0.02564, 0.02571, 0.02571, 0.02502, 0.02548, 0.02548", \
+            "0.02533, 0.02533, 0.02542, 0.0251, 0.0251, 0.0251", \
+            "0.02522, 0.02537, 0.02543, 0.02549, 0.0255, 0.0255", \
+            "0.02503, 0.02586, 0.02697, 0.02721, 0.02721, 0.02722", \
+            "0.02781, 0.02845, 0.02966, 0.03053, 0.03062, 0.03063" \
           );
         }
       }
@@ -276,26 +276,26 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004365;
-      rise_capacitance : 0.004365;
-      rise_capacitance_range (0.004365, 0.004365);
-      fall_capacitance : 0.004365;
-      fall_capacitance_range (0.004365, 0.004365);
+      capacitance : 0.004359;
+      rise_capacitance : 0.004358;
+      rise_capacitance_range (0.004357, 0.00436);
+      fall_capacitance : 0.00436;
+      fall_capacitance_range (0.004359, 0.00436);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001302");
+          values ("0.001291");
         }
         fall_power (scalar) {
-          values ("0.009133");
+          values ("0.009113");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0102;
-      rise_capacitance : 0.0102;
-      rise_capacitance_range (0.01013, 0.01028);
+      capacitance : 0.01019;
+      rise_capacitance : 0.01018;
+      rise_capacitance_range (0.0101, 0.01025);
       fall_capacitance : 0.0102;
       fall_capacitance_range (0.01013, 0.01028);
     }

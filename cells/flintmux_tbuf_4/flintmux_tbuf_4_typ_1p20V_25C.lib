@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07522, 0.1081, 0.2183, 0.5047, 1.148, 2.22", \
-            "0.1093, 0.1414, 0.2516, 0.5374, 1.181, 2.252", \
-            "0.1819, 0.2143, 0.3236, 0.6112, 1.255, 2.327", \
-            "0.3184, 0.361, 0.4699, 0.7546, 1.397, 2.469", \
-            "0.4188, 0.4694, 0.5881, 0.8694, 1.51, 2.581" \
+            "0.07947, 0.1122, 0.2226, 0.5096, 1.154, 2.225", \
+            "0.121, 0.1536, 0.2639, 0.5518, 1.195, 2.267", \
+            "0.2091, 0.2471, 0.3568, 0.6435, 1.287, 2.358", \
+            "0.4296, 0.4885, 0.6278, 0.914, 1.554, 2.625", \
+            "0.6338, 0.7076, 0.8918, 1.211, 1.852, 2.92" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03053, 0.06941, 0.219, 0.6183, 1.517, 3.014", \
-            "0.03081, 0.06955, 0.2191, 0.6184, 1.517, 3.014", \
-            "0.04071, 0.07363, 0.2195, 0.6186, 1.517, 3.014", \
-            "0.07271, 0.1016, 0.227, 0.6206, 1.517, 3.014", \
-            "0.1031, 0.1341, 0.2444, 0.625, 1.519, 3.015" \
+            "0.03093, 0.06952, 0.219, 0.6184, 1.517, 3.014", \
+            "0.03532, 0.07133, 0.2193, 0.6185, 1.517, 3.014", \
+            "0.05218, 0.08383, 0.2217, 0.619, 1.517, 3.014", \
+            "0.105, 0.1453, 0.2632, 0.6272, 1.518, 3.015", \
+            "0.1591, 0.2081, 0.3443, 0.6694, 1.526, 3.016" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08438, 0.1091, 0.1816, 0.3655, 0.7789, 1.467", \
-            "0.1171, 0.1416, 0.2144, 0.3984, 0.8113, 1.499", \
-            "0.1928, 0.2192, 0.2927, 0.4774, 0.8903, 1.578", \
-            "0.3315, 0.367, 0.4478, 0.6307, 1.042, 1.729", \
-            "0.431, 0.4731, 0.5667, 0.7506, 1.16, 1.846" \
+            "0.08697, 0.1118, 0.1845, 0.3692, 0.782, 1.47", \
+            "0.1254, 0.1509, 0.2243, 0.4095, 0.8223, 1.51", \
+            "0.2134, 0.244, 0.3208, 0.5048, 0.917, 1.604", \
+            "0.4363, 0.4852, 0.5953, 0.7913, 1.202, 1.887", \
+            "0.6405, 0.7046, 0.8556, 1.099, 1.522, 2.207" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02714, 0.04985, 0.139, 0.3829, 0.9324, 1.848", \
-            "0.02728, 0.05001, 0.1394, 0.3829, 0.9325, 1.848", \
-            "0.03796, 0.05736, 0.1414, 0.3832, 0.9324, 1.848", \
-            "0.07237, 0.09047, 0.1586, 0.3888, 0.9345, 1.849", \
-            "0.104, 0.1236, 0.1856, 0.3982, 0.9384, 1.851" \
+            "0.02743, 0.05005, 0.1391, 0.3829, 0.9323, 1.848", \
+            "0.03086, 0.05269, 0.1402, 0.3833, 0.9325, 1.848", \
+            "0.0467, 0.06695, 0.1466, 0.3848, 0.9326, 1.848", \
+            "0.1017, 0.1285, 0.2015, 0.4065, 0.9376, 1.85", \
+            "0.1579, 0.193, 0.2836, 0.4736, 0.9614, 1.855" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03985, 0.06933, 0.1766, 0.4614, 1.103, 2.173", \
-            "0.06283, 0.09507, 0.2029, 0.4885, 1.13, 2.2", \
-            "0.08995, 0.1451, 0.2751, 0.5619, 1.204, 2.274", \
-            "0.05444, 0.1892, 0.4485, 0.8387, 1.497, 2.568", \
-            "-0.09966, 0.1217, 0.5328, 1.088, 1.876, 2.959" \
+            "0.04213, 0.07207, 0.1798, 0.4661, 1.108, 2.177", \
+            "0.07373, 0.112, 0.2254, 0.5122, 1.154, 2.224", \
+            "0.09592, 0.1677, 0.3289, 0.6329, 1.277, 2.347", \
+            "0.009703, 0.195, 0.5758, 1.043, 1.76, 2.846", \
+            "-0.522, 0.02781, 0.6475, 1.403, 2.291, 3.458" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03054, 0.06905, 0.219, 0.6185, 1.517, 3.015", \
-            "0.0353, 0.07128, 0.2194, 0.6188, 1.517, 3.015", \
-            "0.06429, 0.105, 0.234, 0.6185, 1.517, 3.015", \
-            "0.1712, 0.2381, 0.3911, 0.7154, 1.532, 3.015", \
-            "0.2964, 0.3921, 0.5881, 0.9412, 1.667, 3.044" \
+            "0.03108, 0.06951, 0.2192, 0.6185, 1.517, 3.015", \
+            "0.04253, 0.08117, 0.2239, 0.6192, 1.518, 3.015", \
+            "0.08786, 0.1378, 0.2701, 0.6334, 1.52, 3.017", \
+            "0.23, 0.3402, 0.5453, 0.8235, 1.608, 3.047", \
+            "0.373, 0.5226, 0.8984, 1.18, 1.849, 3.189" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06998, 0.09323, 0.1649, 0.3488, 0.7629, 1.45", \
-            "0.1022, 0.1255, 0.1973, 0.3808, 0.7933, 1.48", \
-            "0.1602, 0.1861, 0.26, 0.4451, 0.8577, 1.545", \
-            "0.2595, 0.2952, 0.3777, 0.5643, 0.9779, 1.665", \
-            "0.3258, 0.372, 0.4669, 0.6581, 1.072, 1.761" \
+            "0.07375, 0.09704, 0.1688, 0.3533, 0.7684, 1.456", \
+            "0.1135, 0.1375, 0.21, 0.3957, 0.8081, 1.495", \
+            "0.1799, 0.2076, 0.283, 0.4688, 0.8816, 1.569", \
+            "0.3135, 0.3571, 0.4506, 0.6413, 1.056, 1.743", \
+            "0.4044, 0.4669, 0.5893, 0.7998, 1.22, 1.909" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02404, 0.04912, 0.1391, 0.3829, 0.9326, 1.848", \
-            "0.02414, 0.04916, 0.1394, 0.3834, 0.9326, 1.849", \
-            "0.02816, 0.05217, 0.1405, 0.3833, 0.9325, 1.848", \
-            "0.04287, 0.0658, 0.147, 0.385, 0.9336, 1.849", \
-            "0.05838, 0.08207, 0.1593, 0.3889, 0.9344, 1.85" \
+            "0.02409, 0.04914, 0.1391, 0.3829, 0.9326, 1.848", \
+            "0.02514, 0.05, 0.1397, 0.3834, 0.9326, 1.849", \
+            "0.03062, 0.05452, 0.1416, 0.3838, 0.9328, 1.849", \
+            "0.05311, 0.07811, 0.158, 0.388, 0.934, 1.849", \
+            "0.07971, 0.1093, 0.1913, 0.4076, 0.9396, 1.851" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04803, 0.04803, 0.04803, 0.04803, 0.04803, 0.04803", \
-            "0.07919, 0.07919, 0.07919, 0.07919, 0.07919, 0.07919", \
-            "0.1222, 0.1222, 0.1222, 0.1222, 0.1222, 0.1222", \
-            "0.2048, 0.2048, 0.2048, 0.2048, 0.2048, 0.2048", \
-            "0.2613, 0.2613, 0.2613, 0.2613, 0.2613, 0.2613" \
+            "0.05096, 0.05096, 0.05096, 0.05096, 0.05096, 0.05096", \
+            "0.07963, 0.07963, 0.07963, 0.07963, 0.07963, 0.07963", \
+            "0.1286, 0.1286, 0.1286, 0.1286, 0.1286, 0.1286", \
+            "0.2404, 0.2404, 0.2404, 0.2404, 0.2404, 0.2404", \
+            "0.331, 0.331, 0.331, 0.331, 0.331, 0.331" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02672, 0.02672, 0.02672, 0.02672, 0.02672, 0.02672", \
-            "0.04415, 0.04415, 0.04415, 0.04415, 0.04415, 0.04415", \
-            "0.08328, 0.08328, 0.08328, 0.08328, 0.08328, 0.08328", \
-            "0.2013, 0.2013, 0.2013, 0.2013, 0.2013, 0.2013", \
-            "0.3236, 0.3236, 0.3236, 0.3236, 0.3236, 0.3236" \
+            "0.02871, 0.02871, 0.02871, 0.02871, 0.02871, 0.02871", \
+            "0.04506, 0.04506, 0.04506, 0.04506, 0.04506, 0.04506", \
+            "0.0884, 0.0884, 0.0884, 0.0884, 0.0884, 0.0884", \
+            "0.2385, 0.2385, 0.2385, 0.2385, 0.2385, 0.2385", \
+            "0.416, 0.416, 0.416, 0.416, 0.416, 0.416" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02654, 0.02654, 0.02654, 0.02654, 0.02654, 0.02654", \
-            "0.02806, 0.02806, 0.02806, 0.02806, 0.02806, 0.02806", \
-            "0.03641, 0.03641, 0.03641, 0.03641, 0.03641, 0.03641", \
-            "0.07942, 0.07942, 0.07942, 0.07942, 0.07942, 0.07942", \
-            "0.137, 0.137, 0.137, 0.137, 0.137, 0.137" \
+            "0.02788, 0.02788, 0.02788, 0.02788, 0.02788, 0.02788", \
+            "0.02757, 0.02757, 0.02757, 0.02757, 0.02757, 0.02757", \
+            "0.03707, 0.03707, 0.03707, 0.03707, 0.03707, 0.03707", \
+            "0.1042, 0.1042, 0.1042, 0.1042, 0.1042, 0.1042", \
+            "0.2692, 0.2692, 0.2692, 0.2692, 0.2692, 0.2692" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03069, 0.03069, 0.03069, 0.03069, 0.03069, 0.03069", \
-            "0.08251, 0.08251, 0.08251, 0.08251, 0.08251, 0.08251", \
-            "0.2443, 0.2443, 0.2443, 0.2443, 0.2443, 0.2443", \
-            "0.9045, 0.9045, 0.9045, 0.9045, 0.9045, 0.9045", \
-            "1.785, 1.785, 1.785, 1.785, 1.785, 1.785" \
+            "0.02996, 0.02996, 0.02996, 0.02996, 0.02996, 0.02996", \
+            "0.0777, 0.0777, 0.0777, 0.0777, 0.0777, 0.0777", \
+            "0.24, 0.24, 0.24, 0.24, 0.24, 0.24", \
+            "0.9371, 0.9371, 0.9371, 0.9371, 0.9371, 0.9371", \
+            "1.963, 1.963, 1.963, 1.963, 1.963, 1.963" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01422, 0.01543, 0.01639, 0.01668, 0.01696, 0.01699", \
-            "0.0137, 0.01455, 0.01563, 0.01599, 0.01617, 0.01622", \
-            "0.01398, 0.01435, 0.01531, 0.01618, 0.01658, 0.01673", \
-            "0.01838, 0.01786, 0.01807, 0.01877, 0.01935, 0.01966", \
-            "0.02572, 0.02407, 0.02359, 0.02394, 0.02447, 0.02484" \
+            "0.01426, 0.01542, 0.01653, 0.01688, 0.0169, 0.01692", \
+            "0.01368, 0.01444, 0.01569, 0.01664, 0.01687, 0.01694", \
+            "0.01425, 0.01439, 0.01524, 0.01616, 0.01659, 0.01675", \
+            "0.02347, 0.02191, 0.02149, 0.02204, 0.02268, 0.02305", \
+            "0.0399, 0.03667, 0.03434, 0.03398, 0.03432, 0.03467" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02053, 0.02174, 0.02268, 0.02296, 0.02239, 0.02224", \
-            "0.02006, 0.02106, 0.02211, 0.02227, 0.02219, 0.02187", \
-            "0.02047, 0.0209, 0.022, 0.02285, 0.02297, 0.02272", \
-            "0.02544, 0.02451, 0.02481, 0.02559, 0.026, 0.02594", \
-            "0.03313, 0.0309, 0.03028, 0.03077, 0.03128, 0.0314" \
+            "0.0206, 0.02182, 0.02282, 0.02305, 0.02286, 0.0225", \
+            "0.02006, 0.02098, 0.02219, 0.02272, 0.02267, 0.02238", \
+            "0.0206, 0.02083, 0.02187, 0.02263, 0.0228, 0.02256", \
+            "0.02925, 0.02764, 0.02751, 0.02833, 0.02887, 0.02888", \
+            "0.04596, 0.04293, 0.04037, 0.04029, 0.04086, 0.04106" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03333, 0.0333, 0.03329, 0.03349, 0.03339, 0.03339", \
-            "0.03311, 0.03311, 0.03318, 0.03332, 0.03333, 0.03334", \
-            "0.0337, 0.03371, 0.03364, 0.0337, 0.0337, 0.0337", \
-            "0.03754, 0.03752, 0.03752, 0.03755, 0.03755, 0.03755", \
-            "0.04336, 0.04334, 0.04331, 0.0433, 0.0433, 0.0433" \
+            "0.03346, 0.03346, 0.03344, 0.0327, 0.03326, 0.03326", \
+            "0.03313, 0.03315, 0.03319, 0.03303, 0.03302, 0.03303", \
+            "0.03327, 0.03401, 0.03413, 0.03424, 0.03423, 0.03423", \
+            "0.03788, 0.03961, 0.04026, 0.04068, 0.04067, 0.04066", \
+            "0.04973, 0.05306, 0.05192, 0.0508, 0.05077, 0.05074" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03279, 0.0328, 0.03274, 0.033, 0.03286, 0.03286", \
-            "0.03254, 0.03253, 0.0324, 0.03249, 0.03249, 0.03249", \
-            "0.03314, 0.03314, 0.03314, 0.03304, 0.03303, 0.03303", \
-            "0.03691, 0.03691, 0.03692, 0.03691, 0.03691, 0.03691", \
-            "0.04263, 0.04264, 0.04265, 0.04268, 0.04268, 0.04268" \
+            "0.03289, 0.03287, 0.03289, 0.03227, 0.03225, 0.03225", \
+            "0.03255, 0.03255, 0.03253, 0.03243, 0.03243, 0.03243", \
+            "0.03267, 0.03309, 0.03329, 0.03318, 0.03317, 0.03317", \
+            "0.03517, 0.0361, 0.03795, 0.03901, 0.03908, 0.03908", \
+            "0.0438, 0.04448, 0.04598, 0.0478, 0.04845, 0.04849" \
           );
         }
       }
@@ -276,17 +276,17 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004578;
-      rise_capacitance : 0.004578;
-      rise_capacitance_range (0.004578, 0.004578);
-      fall_capacitance : 0.004578;
-      fall_capacitance_range (0.004578, 0.004579);
+      capacitance : 0.004574;
+      rise_capacitance : 0.004575;
+      rise_capacitance_range (0.004571, 0.004579);
+      fall_capacitance : 0.004573;
+      fall_capacitance_range (0.004572, 0.004575);
       internal_power () {
         rise_power (scalar) {
-          values ("0.001168");
+          values ("0.001179");
         }
         fall_power (scalar) {
-          values ("0.01155");
+          values ("0.01153");
         }
       }
     }
@@ -295,9 +295,9 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
       max_transition : 2.5074;
       capacitance : 0.01072;
       rise_capacitance : 0.01072;
-      rise_capacitance_range (0.01063, 0.0108);
+      rise_capacitance_range (0.01064, 0.01081);
       fall_capacitance : 0.01072;
-      fall_capacitance_range (0.01064, 0.0108);
+      fall_capacitance_range (0.01063, 0.0108);
     }
   }
 }

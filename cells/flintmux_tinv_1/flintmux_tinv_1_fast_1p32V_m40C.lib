@@ -83,44 +83,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02843, 0.04814, 0.1167, 0.2952, 0.6961, 1.364", \
-            "0.0468, 0.07263, 0.1416, 0.3206, 0.722, 1.39", \
-            "0.07022, 0.1131, 0.2168, 0.4008, 0.8016, 1.47", \
-            "0.1107, 0.185, 0.3661, 0.6752, 1.131, 1.794", \
-            "0.137, 0.2357, 0.4764, 0.8873, 1.507, 2.237" \
+            "0.03137, 0.05177, 0.1205, 0.2993, 0.7008, 1.369", \
+            "0.05514, 0.0828, 0.1585, 0.3394, 0.7412, 1.41", \
+            "0.107, 0.1474, 0.2535, 0.4568, 0.8632, 1.532", \
+            "0.2016, 0.3273, 0.5057, 0.812, 1.315, 2.019", \
+            "0.228, 0.443, 0.7663, 1.16, 1.789, 2.603" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02085, 0.04608, 0.1406, 0.3928, 0.9601, 1.905", \
-            "0.0367, 0.05621, 0.1407, 0.3931, 0.96, 1.905", \
-            "0.0668, 0.09982, 0.1816, 0.3982, 0.9601, 1.905", \
-            "0.1495, 0.2057, 0.344, 0.586, 1.034, 1.909", \
-            "0.2386, 0.3137, 0.496, 0.8124, 1.301, 2.054" \
+            "0.02377, 0.04847, 0.1428, 0.3949, 0.9622, 1.908", \
+            "0.05088, 0.07337, 0.1595, 0.407, 0.9736, 1.919", \
+            "0.1431, 0.1608, 0.2426, 0.4664, 1.013, 1.953", \
+            "0.5308, 0.5397, 0.5993, 0.8117, 1.301, 2.165", \
+            "1.05, 1.057, 1.099, 1.284, 1.77, 2.585" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02381, 0.03822, 0.08813, 0.2182, 0.5107, 0.9983", \
-            "0.04222, 0.06374, 0.1161, 0.2466, 0.5394, 1.027", \
-            "0.06554, 0.1034, 0.1913, 0.3342, 0.6267, 1.114", \
-            "0.1029, 0.1725, 0.336, 0.6016, 0.9794, 1.467", \
-            "0.1246, 0.2185, 0.442, 0.8068, 1.334, 1.938" \
+            "0.02786, 0.04307, 0.09308, 0.2237, 0.5167, 1.004", \
+            "0.0531, 0.07667, 0.1371, 0.2712, 0.5648, 1.053", \
+            "0.1021, 0.1413, 0.2342, 0.3995, 0.7064, 1.197", \
+            "0.1704, 0.3021, 0.482, 0.7577, 1.18, 1.738", \
+            "0.1562, 0.3815, 0.7212, 1.102, 1.655, 2.338" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01424, 0.03201, 0.09855, 0.2759, 0.6749, 1.339", \
-            "0.02894, 0.04373, 0.09979, 0.2761, 0.6748, 1.339", \
-            "0.05982, 0.08509, 0.1456, 0.2874, 0.6748, 1.339", \
-            "0.1447, 0.1934, 0.3027, 0.4828, 0.7802, 1.359", \
-            "0.2358, 0.3042, 0.4576, 0.7002, 1.061, 1.55" \
+            "0.0182, 0.03533, 0.1013, 0.2786, 0.6774, 1.342", \
+            "0.04662, 0.06312, 0.1239, 0.2951, 0.6919, 1.356", \
+            "0.1376, 0.1522, 0.2129, 0.3725, 0.7481, 1.402", \
+            "0.5114, 0.5214, 0.5736, 0.7336, 1.09, 1.69", \
+            "1.013, 1.021, 1.064, 1.215, 1.576, 2.168" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02789, 0.04569, 0.1125, 0.2903, 0.6911, 1.359", \
-            "0.04502, 0.06754, 0.1356, 0.3136, 0.7143, 1.382", \
-            "0.05091, 0.09396, 0.1924, 0.3783, 0.7795, 1.448", \
-            "-0.06338, 0.04514, 0.2626, 0.573, 1.035, 1.707", \
-            "-0.3125, -0.1343, 0.2142, 0.6809, 1.296, 2.046" \
+            "0.02982, 0.04838, 0.1153, 0.2939, 0.6958, 1.364", \
+            "0.05207, 0.08078, 0.1557, 0.3348, 0.7356, 1.404", \
+            "0.05395, 0.1149, 0.2462, 0.4474, 0.8526, 1.521", \
+            "-0.2141, -0.0458, 0.3048, 0.7284, 1.233, 1.933", \
+            "-0.6437, -0.479, 0.07076, 0.8278, 1.566, 2.375" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02084, 0.04608, 0.1407, 0.393, 0.9607, 1.907", \
-            "0.031, 0.05265, 0.1414, 0.3934, 0.9607, 1.907", \
-            "0.06469, 0.0916, 0.1721, 0.3989, 0.9607, 1.907", \
-            "0.175, 0.2224, 0.3335, 0.5509, 1.022, 1.914", \
-            "0.2989, 0.3682, 0.5195, 0.7735, 1.24, 2.03" \
+            "0.02255, 0.04709, 0.1408, 0.3931, 0.9607, 1.907", \
+            "0.03955, 0.06439, 0.1479, 0.3942, 0.9609, 1.907", \
+            "0.08563, 0.1331, 0.2073, 0.4165, 0.9653, 1.908", \
+            "0.1832, 0.2721, 0.5109, 0.6712, 1.091, 1.962", \
+            "0.2926, 0.3804, 0.7275, 1.129, 1.417, 2.161" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0406, 0.05385, 0.1027, 0.2327, 0.526, 1.013", \
-            "0.06283, 0.0766, 0.126, 0.2576, 0.5488, 1.036", \
-            "0.09079, 0.106, 0.1559, 0.2876, 0.5805, 1.068", \
-            "0.1337, 0.1551, 0.2107, 0.3434, 0.6369, 1.125", \
-            "0.1558, 0.1842, 0.2492, 0.3868, 0.6839, 1.173" \
+            "0.04338, 0.05673, 0.1056, 0.2364, 0.533, 1.02", \
+            "0.0697, 0.08383, 0.1332, 0.2652, 0.5573, 1.045", \
+            "0.1123, 0.1301, 0.1822, 0.3123, 0.6045, 1.092", \
+            "0.1657, 0.2015, 0.2808, 0.4273, 0.7244, 1.213", \
+            "0.1686, 0.2264, 0.3446, 0.5266, 0.842, 1.335" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01509, 0.03235, 0.09861, 0.276, 0.6751, 1.34", \
-            "0.01616, 0.03315, 0.09893, 0.2766, 0.6752, 1.34", \
-            "0.01949, 0.03533, 0.09973, 0.2771, 0.6753, 1.34", \
-            "0.03071, 0.0459, 0.1051, 0.2792, 0.6762, 1.341", \
-            "0.0429, 0.05897, 0.1154, 0.2856, 0.6805, 1.342" \
+            "0.01531, 0.03248, 0.09862, 0.276, 0.6751, 1.34", \
+            "0.01705, 0.03374, 0.09929, 0.2766, 0.6753, 1.34", \
+            "0.02414, 0.03987, 0.1017, 0.2772, 0.6755, 1.34", \
+            "0.0532, 0.07344, 0.1327, 0.2927, 0.6794, 1.341", \
+            "0.08923, 0.1168, 0.1837, 0.3355, 0.701, 1.349" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02961, 0.02961, 0.02961, 0.02961, 0.02961, 0.02961", \
-            "0.05013, 0.05013, 0.05013, 0.05013, 0.05013, 0.05013", \
-            "0.07208, 0.07208, 0.07208, 0.07208, 0.07208, 0.07208", \
-            "0.1145, 0.1145, 0.1145, 0.1145, 0.1145, 0.1145", \
-            "0.1446, 0.1446, 0.1446, 0.1446, 0.1446, 0.1446" \
+            "0.03181, 0.03181, 0.03181, 0.03181, 0.03181, 0.03181", \
+            "0.05165, 0.05165, 0.05165, 0.05165, 0.05165, 0.05165", \
+            "0.08726, 0.08726, 0.08726, 0.08726, 0.08726, 0.08726", \
+            "0.1768, 0.1768, 0.1768, 0.1768, 0.1768, 0.1768", \
+            "0.2379, 0.2379, 0.2379, 0.2379, 0.2379, 0.2379" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01423, 0.01423, 0.01423, 0.01423, 0.01423, 0.01423", \
-            "0.03122, 0.03122, 0.03122, 0.03122, 0.03122, 0.03122", \
-            "0.05967, 0.05967, 0.05967, 0.05967, 0.05967, 0.05967", \
-            "0.1478, 0.1478, 0.1478, 0.1478, 0.1478, 0.1478", \
-            "0.2453, 0.2453, 0.2453, 0.2453, 0.2453, 0.2453" \
+            "0.01672, 0.01672, 0.01672, 0.01672, 0.01672, 0.01672", \
+            "0.03224, 0.03224, 0.03224, 0.03224, 0.03224, 0.03224", \
+            "0.07441, 0.07441, 0.07441, 0.07441, 0.07441, 0.07441", \
+            "0.2411, 0.2411, 0.2411, 0.2411, 0.2411, 0.2411", \
+            "0.4643, 0.4643, 0.4643, 0.4643, 0.4643, 0.4643" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01826, 0.01826, 0.01826, 0.01826, 0.01826, 0.01826", \
-            "0.02197, 0.02197, 0.02197, 0.02197, 0.02197, 0.02197", \
-            "0.04436, 0.04436, 0.04436, 0.04436, 0.04436, 0.04436", \
-            "0.1363, 0.1363, 0.1363, 0.1363, 0.1363, 0.1363", \
-            "0.2626, 0.2626, 0.2626, 0.2626, 0.2626, 0.2626" \
+            "0.01613, 0.01613, 0.01613, 0.01613, 0.01613, 0.01613", \
+            "0.02175, 0.02175, 0.02175, 0.02175, 0.02175, 0.02175", \
+            "0.07207, 0.07207, 0.07207, 0.07207, 0.07207, 0.07207", \
+            "0.4067, 0.4067, 0.4067, 0.4067, 0.4067, 0.4067", \
+            "0.7262, 0.7262, 0.7262, 0.7262, 0.7262, 0.7262" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02421, 0.02421, 0.02421, 0.02421, 0.02421, 0.02421", \
-            "0.07774, 0.07774, 0.07774, 0.07774, 0.07774, 0.07774", \
-            "0.2495, 0.2495, 0.2495, 0.2495, 0.2495, 0.2495", \
-            "0.9407, 0.9407, 0.9407, 0.9407, 0.9407, 0.9407", \
-            "1.866, 1.866, 1.866, 1.866, 1.866, 1.866" \
+            "0.01911, 0.01911, 0.01911, 0.01911, 0.01911, 0.01911", \
+            "0.06967, 0.06967, 0.06967, 0.06967, 0.06967, 0.06967", \
+            "0.2609, 0.2609, 0.2609, 0.2609, 0.2609, 0.2609", \
+            "1.201, 1.201, 1.201, 1.201, 1.201, 1.201", \
+            "2.385, 2.385, 2.385, 2.385, 2.385, 2.385" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006326, 0.006707, 0.00706, 0.007223, 0.006864, 0.006859", \
-            "0.006399, 0.006429, 0.006686, 0.007012, 0.007152, 0.007207", \
-            "0.007958, 0.007594, 0.007151, 0.007013, 0.007079, 0.007145", \
-            "0.01567, 0.01463, 0.01262, 0.01055, 0.009032, 0.008249", \
-            "0.02649, 0.02502, 0.02177, 0.01778, 0.01411, 0.01167" \
+            "0.006352, 0.006761, 0.007092, 0.007208, 0.007294, 0.007266", \
+            "0.006532, 0.006447, 0.0067, 0.006957, 0.007095, 0.007154", \
+            "0.0104, 0.008846, 0.007264, 0.007021, 0.007075, 0.007144", \
+            "0.03114, 0.02826, 0.02009, 0.01176, 0.009136, 0.008198", \
+            "0.06177, 0.05859, 0.04773, 0.02863, 0.01575, 0.0119" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001564, -0.001168, -0.0008514, -0.0007386, -0.0006996, -0.0006916", \
-            "-0.001637, -0.001532, -0.001175, -0.0008886, -0.0007709, -0.000726", \
-            "-0.000188, -0.0005607, -0.0009016, -0.0008932, -0.0007977, -0.00074", \
-            "0.00746, 0.006303, 0.0041, 0.002093, 0.0008133, 0.0001955", \
-            "0.01826, 0.01665, 0.01301, 0.008717, 0.005234, 0.003123" \
+            "-0.001525, -0.00112, -0.0008214, -0.0006917, -0.000682, -0.0006895", \
+            "-0.001228, -0.001455, -0.001164, -0.0008786, -0.0007491, -0.0007015", \
+            "0.003732, 0.001852, -0.0005375, -0.0008658, -0.0008042, -0.0007474", \
+            "0.02549, 0.02277, 0.01483, 0.004953, 0.001188, 0.0002487", \
+            "0.05394, 0.05107, 0.04167, 0.02438, 0.008848, 0.003887" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01617, 0.01618, 0.01619, 0.01625, 0.01644, 0.01644", \
-            "0.01645, 0.01644, 0.01669, 0.01669, 0.01678, 0.01678", \
-            "0.01841, 0.01841, 0.0184, 0.01861, 0.01861, 0.01861", \
-            "0.02776, 0.02775, 0.02775, 0.02774, 0.02774, 0.02774", \
-            "0.04079, 0.04078, 0.04077, 0.04076, 0.04076, 0.04076" \
+            "0.01624, 0.01623, 0.0163, 0.01593, 0.01616, 0.01616", \
+            "0.01654, 0.01655, 0.01653, 0.01658, 0.01658, 0.01658", \
+            "0.01998, 0.02003, 0.02004, 0.02006, 0.02005, 0.02005", \
+            "0.03711, 0.03828, 0.03767, 0.0373, 0.03727, 0.03725", \
+            "0.06033, 0.06315, 0.06468, 0.06144, 0.0609, 0.06082" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01282, 0.01283, 0.01281, 0.01271, 0.01294, 0.01292", \
-            "0.0131, 0.0131, 0.01309, 0.01305, 0.01324, 0.01324", \
-            "0.01506, 0.01506, 0.01506, 0.01502, 0.01531, 0.01531", \
-            "0.02435, 0.02436, 0.02436, 0.0244, 0.02439, 0.02439", \
-            "0.03733, 0.03734, 0.03735, 0.03736, 0.03736, 0.03736" \
+            "0.01289, 0.01289, 0.01288, 0.01286, 0.01195, 0.01276", \
+            "0.01312, 0.01313, 0.01313, 0.01326, 0.01319, 0.01319", \
+            "0.0157, 0.01606, 0.01637, 0.01638, 0.01641, 0.01641", \
+            "0.0305, 0.03094, 0.03206, 0.03309, 0.03325, 0.03325", \
+            "0.0532, 0.05357, 0.0544, 0.0556, 0.0563, 0.05638" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003095;
-      rise_capacitance : 0.0031;
-      rise_capacitance_range (0.001829, 0.004371);
-      fall_capacitance : 0.003091;
-      fall_capacitance_range (0.001811, 0.004371);
+      capacitance : 0.003096;
+      rise_capacitance : 0.003099;
+      rise_capacitance_range (0.001828, 0.00437);
+      fall_capacitance : 0.003093;
+      fall_capacitance_range (0.001809, 0.004377);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0009279");
+          values ("-0.0009283");
         }
         fall_power (scalar) {
-          values ("0.0009254");
+          values ("0.0009245");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006065;
-      rise_capacitance : 0.006065;
-      rise_capacitance_range (0.006037, 0.006092);
-      fall_capacitance : 0.006066;
-      fall_capacitance_range (0.006038, 0.006093);
+      capacitance : 0.006051;
+      rise_capacitance : 0.006044;
+      rise_capacitance_range (0.006012, 0.006077);
+      fall_capacitance : 0.006057;
+      fall_capacitance_range (0.006032, 0.006083);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06552, 0.114, 0.2839, 0.7316, 1.739, 3.417", \
-            "0.09126, 0.139, 0.3113, 0.7605, 1.768, 3.447", \
-            "0.1475, 0.2207, 0.3988, 0.8494, 1.858, 3.537", \
-            "0.2395, 0.3829, 0.7087, 1.215, 2.221, 3.9", \
-            "0.3014, 0.4965, 0.9551, 1.666, 2.712, 4.387" \
+            "0.06924, 0.1183, 0.2877, 0.7359, 1.743, 3.421", \
+            "0.102, 0.154, 0.3274, 0.7773, 1.784, 3.463", \
+            "0.1804, 0.2565, 0.4507, 0.9035, 1.912, 3.591", \
+            "0.3922, 0.5289, 0.8513, 1.402, 2.428, 4.106", \
+            "0.5332, 0.8027, 1.241, 1.964, 3.104, 4.799" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05161, 0.1132, 0.3439, 0.9591, 2.343, 4.65", \
-            "0.05564, 0.1133, 0.3443, 0.9591, 2.343, 4.65", \
-            "0.1064, 0.1549, 0.3476, 0.9592, 2.343, 4.65", \
-            "0.2293, 0.3256, 0.5406, 1.012, 2.343, 4.65", \
-            "0.3482, 0.4824, 0.7873, 1.267, 2.402, 4.65" \
+            "0.05293, 0.1145, 0.3452, 0.9604, 2.344, 4.651", \
+            "0.07369, 0.1299, 0.3572, 0.9717, 2.356, 4.662", \
+            "0.1651, 0.216, 0.4138, 1.008, 2.389, 4.695", \
+            "0.5506, 0.5899, 0.7805, 1.281, 2.562, 4.837", \
+            "1.079, 1.104, 1.279, 1.777, 2.93, 5.086" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05025, 0.08451, 0.2048, 0.5226, 1.238, 2.43", \
-            "0.07902, 0.1134, 0.2354, 0.5543, 1.27, 2.462", \
-            "0.1323, 0.1935, 0.3299, 0.6496, 1.366, 2.558", \
-            "0.2263, 0.3516, 0.6277, 1.038, 1.751, 2.943", \
-            "0.2908, 0.4667, 0.8646, 1.462, 2.272, 3.459" \
+            "0.05541, 0.08968, 0.2097, 0.5281, 1.243, 2.435", \
+            "0.09361, 0.1347, 0.2602, 0.5795, 1.295, 2.487", \
+            "0.1728, 0.2383, 0.3969, 0.7306, 1.449, 2.641", \
+            "0.3822, 0.5107, 0.7953, 1.259, 2.047, 3.257", \
+            "0.5397, 0.778, 1.183, 1.81, 2.753, 4.044" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03435, 0.07654, 0.2343, 0.655, 1.601, 3.178", \
-            "0.04071, 0.07688, 0.2348, 0.655, 1.601, 3.178", \
-            "0.08776, 0.1238, 0.2445, 0.655, 1.601, 3.178", \
-            "0.2094, 0.2856, 0.4463, 0.7422, 1.602, 3.178", \
-            "0.3296, 0.4419, 0.679, 1.029, 1.722, 3.181" \
+            "0.03633, 0.07836, 0.2361, 0.6568, 1.603, 3.18", \
+            "0.06344, 0.102, 0.2542, 0.6727, 1.618, 3.195", \
+            "0.1567, 0.196, 0.336, 0.7315, 1.667, 3.242", \
+            "0.5356, 0.5729, 0.7241, 1.091, 1.946, 3.463", \
+            "1.045, 1.075, 1.226, 1.613, 2.434, 3.865" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05925, 0.1035, 0.2697, 0.7137, 1.713, 3.378", \
-            "0.09155, 0.136, 0.3025, 0.7462, 1.745, 3.411", \
-            "0.1498, 0.2116, 0.3849, 0.8291, 1.828, 3.494", \
-            "0.2126, 0.3536, 0.6532, 1.153, 2.154, 3.82", \
-            "0.1641, 0.3973, 0.8606, 1.531, 2.584, 4.253" \
+            "0.06158, 0.1062, 0.273, 0.7185, 1.718, 3.383", \
+            "0.1016, 0.1523, 0.3213, 0.7652, 1.764, 3.43", \
+            "0.1836, 0.2706, 0.4698, 0.9185, 1.918, 3.584", \
+            "0.2421, 0.475, 0.9033, 1.456, 2.481, 4.149", \
+            "0.1018, 0.4627, 1.253, 2.026, 3.161, 4.856" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05149, 0.1133, 0.3444, 0.9606, 2.346, 4.656", \
-            "0.05381, 0.1134, 0.345, 0.9605, 2.346, 4.656", \
-            "0.08691, 0.14, 0.3487, 0.9605, 2.346, 4.656", \
-            "0.2167, 0.2921, 0.4928, 1.005, 2.346, 4.656", \
-            "0.3724, 0.4752, 0.7138, 1.201, 2.402, 4.656" \
+            "0.05216, 0.1137, 0.3445, 0.9606, 2.346, 4.656", \
+            "0.06485, 0.1228, 0.3463, 0.9607, 2.347, 4.657", \
+            "0.1233, 0.1846, 0.3731, 0.9642, 2.347, 4.657", \
+            "0.335, 0.4868, 0.6192, 1.072, 2.376, 4.663", \
+            "0.5168, 0.799, 1.066, 1.338, 2.511, 4.712" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09156, 0.1237, 0.2426, 0.5598, 1.276, 2.466", \
-            "0.1259, 0.1582, 0.2772, 0.5945, 1.309, 2.499", \
-            "0.1955, 0.2292, 0.3497, 0.6676, 1.382, 2.572", \
-            "0.3169, 0.3572, 0.4805, 0.7995, 1.515, 2.705", \
-            "0.3975, 0.4471, 0.5782, 0.8982, 1.614, 2.805" \
+            "0.09504, 0.1273, 0.2465, 0.5662, 1.28, 2.47", \
+            "0.137, 0.1698, 0.2898, 0.6079, 1.322, 2.513", \
+            "0.2251, 0.2604, 0.3812, 0.6994, 1.414, 2.604", \
+            "0.4166, 0.4696, 0.6062, 0.9274, 1.643, 2.834", \
+            "0.5536, 0.6325, 0.8081, 1.147, 1.865, 3.057" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03602, 0.07718, 0.2346, 0.6556, 1.603, 3.181", \
-            "0.03615, 0.07723, 0.235, 0.6556, 1.603, 3.181", \
-            "0.03962, 0.07962, 0.2354, 0.6557, 1.603, 3.181", \
-            "0.05404, 0.08992, 0.2386, 0.6577, 1.603, 3.181", \
-            "0.0708, 0.1056, 0.2454, 0.6587, 1.605, 3.182" \
+            "0.03611, 0.07724, 0.2346, 0.6555, 1.603, 3.181", \
+            "0.03745, 0.07814, 0.2351, 0.6557, 1.603, 3.181", \
+            "0.04354, 0.0823, 0.2367, 0.6562, 1.603, 3.181", \
+            "0.0754, 0.1126, 0.2509, 0.6594, 1.604, 3.181", \
+            "0.1175, 0.1614, 0.2944, 0.6754, 1.607, 3.183" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05988, 0.05988, 0.05988, 0.05988, 0.05988, 0.05988", \
-            "0.0945, 0.0945, 0.0945, 0.0945, 0.0945, 0.0945", \
-            "0.1424, 0.1424, 0.1424, 0.1424, 0.1424, 0.1424", \
-            "0.2302, 0.2302, 0.2302, 0.2302, 0.2302, 0.2302", \
-            "0.2931, 0.2931, 0.2931, 0.2931, 0.2931, 0.2931" \
+            "0.06407, 0.06407, 0.06407, 0.06407, 0.06407, 0.06407", \
+            "0.0979, 0.0979, 0.0979, 0.0979, 0.0979, 0.0979", \
+            "0.1483, 0.1483, 0.1483, 0.1483, 0.1483, 0.1483", \
+            "0.2872, 0.2872, 0.2872, 0.2872, 0.2872, 0.2872", \
+            "0.4122, 0.4122, 0.4122, 0.4122, 0.4122, 0.4122" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03285, 0.03285, 0.03285, 0.03285, 0.03285, 0.03285", \
-            "0.05033, 0.05033, 0.05033, 0.05033, 0.05033, 0.05033", \
-            "0.0923, 0.0923, 0.0923, 0.0923, 0.0923, 0.0923", \
-            "0.2149, 0.2149, 0.2149, 0.2149, 0.2149, 0.2149", \
-            "0.3437, 0.3437, 0.3437, 0.3437, 0.3437, 0.3437" \
+            "0.03492, 0.03492, 0.03492, 0.03492, 0.03492, 0.03492", \
+            "0.05504, 0.05504, 0.05504, 0.05504, 0.05504, 0.05504", \
+            "0.09651, 0.09651, 0.09651, 0.09651, 0.09651, 0.09651", \
+            "0.2709, 0.2709, 0.2709, 0.2709, 0.2709, 0.2709", \
+            "0.4898, 0.4898, 0.4898, 0.4898, 0.4898, 0.4898" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03302, 0.03302, 0.03302, 0.03302, 0.03302, 0.03302", \
-            "0.03683, 0.03683, 0.03683, 0.03683, 0.03683, 0.03683", \
-            "0.03361, 0.03361, 0.03361, 0.03361, 0.03361, 0.03361", \
-            "0.04123, 0.04123, 0.04123, 0.04123, 0.04123, 0.04123", \
-            "0.052, 0.052, 0.052, 0.052, 0.052, 0.052" \
+            "0.03497, 0.03497, 0.03497, 0.03497, 0.03497, 0.03497", \
+            "0.03527, 0.03527, 0.03527, 0.03527, 0.03527, 0.03527", \
+            "0.03337, 0.03337, 0.03337, 0.03337, 0.03337, 0.03337", \
+            "0.04404, 0.04404, 0.04404, 0.04404, 0.04404, 0.04404", \
+            "0.07043, 0.07043, 0.07043, 0.07043, 0.07043, 0.07043" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03395, 0.03395, 0.03395, 0.03395, 0.03395, 0.03395", \
-            "0.09068, 0.09068, 0.09068, 0.09068, 0.09068, 0.09068", \
-            "0.2462, 0.2462, 0.2462, 0.2462, 0.2462, 0.2462", \
-            "0.891, 0.891, 0.891, 0.891, 0.891, 0.891", \
-            "1.751, 1.751, 1.751, 1.751, 1.751, 1.751" \
+            "0.03274, 0.03274, 0.03274, 0.03274, 0.03274, 0.03274", \
+            "0.07709, 0.07709, 0.07709, 0.07709, 0.07709, 0.07709", \
+            "0.2195, 0.2195, 0.2195, 0.2195, 0.2195, 0.2195", \
+            "0.8347, 0.8347, 0.8347, 0.8347, 0.8347, 0.8347", \
+            "1.7, 1.7, 1.7, 1.7, 1.7, 1.7" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004248, 0.004451, 0.004564, 0.004408, 0.004567, 0.004569", \
-            "0.003984, 0.004157, 0.004406, 0.004535, 0.004541, 0.004555", \
-            "0.004023, 0.004045, 0.004202, 0.004386, 0.004504, 0.004546", \
-            "0.00487, 0.004663, 0.004421, 0.004348, 0.004413, 0.004487", \
-            "0.006289, 0.005864, 0.005252, 0.004783, 0.004575, 0.004539" \
+            "0.004312, 0.004534, 0.00458, 0.004564, 0.004584, 0.00465", \
+            "0.00399, 0.004173, 0.004414, 0.004516, 0.004561, 0.004569", \
+            "0.003958, 0.004037, 0.004206, 0.004397, 0.004509, 0.004557", \
+            "0.00599, 0.005106, 0.004441, 0.004344, 0.004403, 0.004475", \
+            "0.01125, 0.009547, 0.006217, 0.004857, 0.004558, 0.004515" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0006205, -0.0004406, -0.0003485, -0.0003072, -0.0003021, -0.0002983", \
-            "-0.000914, -0.0007036, -0.0004538, -0.0003491, -0.0003104, -0.0002959", \
-            "-0.000909, -0.0008585, -0.0006509, -0.0004537, -0.0003559, -0.0003164", \
-            "-0.00001933, -0.0002264, -0.0004567, -0.0004899, -0.0004141, -0.0003567", \
-            "0.001455, 0.00105, 0.0004232, -0.00003859, -0.0002261, -0.0002676" \
+            "-0.0005511, -0.0003753, -0.0002993, -0.0002625, -0.0002781, -0.0002757", \
+            "-0.0008947, -0.0006804, -0.0004311, -0.0003309, -0.0002964, -0.0002834", \
+            "-0.0006522, -0.0007921, -0.0006377, -0.0004505, -0.0003549, -0.0003158", \
+            "0.002568, 0.001377, -0.0001116, -0.0004531, -0.0004154, -0.0003614", \
+            "0.006917, 0.005381, 0.002179, 0.0002685, -0.0001916, -0.0002728" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01033, 0.0103, 0.01033, 0.01022, 0.01022, 0.01022", \
-            "0.01011, 0.01008, 0.01001, 0.01004, 0.01005, 0.01004", \
-            "0.0102, 0.0102, 0.01021, 0.0102, 0.0102, 0.0102", \
-            "0.01119, 0.01119, 0.01118, 0.01118, 0.01118, 0.01118", \
-            "0.0128, 0.0128, 0.01279, 0.01279, 0.01279, 0.01279" \
+            "0.0104, 0.01039, 0.01048, 0.01028, 0.01028, 0.01027", \
+            "0.01014, 0.01015, 0.01009, 0.01008, 0.01008, 0.01008", \
+            "0.0102, 0.01024, 0.01024, 0.01024, 0.01024, 0.01024", \
+            "0.01178, 0.01202, 0.0122, 0.01221, 0.01221, 0.0122", \
+            "0.01568, 0.01588, 0.01557, 0.01557, 0.01556, 0.01556" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008331, 0.008322, 0.008309, 0.008205, 0.008169, 0.008168", \
-            "0.008113, 0.008107, 0.008059, 0.008057, 0.008057, 0.008057", \
-            "0.008203, 0.008204, 0.008211, 0.008246, 0.008246, 0.008246", \
-            "0.009184, 0.009185, 0.009186, 0.009185, 0.009185, 0.009184", \
-            "0.01078, 0.01078, 0.01078, 0.01078, 0.01078, 0.01078" \
+            "0.008401, 0.008395, 0.008401, 0.008263, 0.008312, 0.008312", \
+            "0.00814, 0.008141, 0.008147, 0.008076, 0.008076, 0.008076", \
+            "0.00815, 0.008206, 0.008216, 0.008225, 0.008225, 0.008225", \
+            "0.009035, 0.009428, 0.009935, 0.01, 0.01, 0.01", \
+            "0.01203, 0.01233, 0.01289, 0.01322, 0.01324, 0.01324" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002916;
-      rise_capacitance : 0.00292;
-      rise_capacitance_range (0.001801, 0.004039);
-      fall_capacitance : 0.002912;
-      fall_capacitance_range (0.001785, 0.004038);
+      capacitance : 0.002913;
+      rise_capacitance : 0.002916;
+      rise_capacitance_range (0.0018, 0.004031);
+      fall_capacitance : 0.00291;
+      fall_capacitance_range (0.001784, 0.004037);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0006538");
+          values ("-0.000654");
         }
         fall_power (scalar) {
-          values ("0.0006511");
+          values ("0.0006505");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005571;
-      rise_capacitance : 0.005571;
-      rise_capacitance_range (0.005545, 0.005597);
-      fall_capacitance : 0.005571;
-      fall_capacitance_range (0.005546, 0.005597);
+      capacitance : 0.005565;
+      rise_capacitance : 0.005564;
+      rise_capacitance_range (0.005538, 0.00559);
+      fall_capacitance : 0.005567;
+      fall_capacitance_range (0.00554, 0.005594);
     }
   }
 }

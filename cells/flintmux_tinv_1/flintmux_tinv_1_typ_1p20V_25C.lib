@@ -83,44 +83,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04261, 0.07395, 0.1826, 0.4668, 1.106, 2.171", \
-            "0.06719, 0.09942, 0.2087, 0.4942, 1.134, 2.2", \
-            "0.1033, 0.1618, 0.2941, 0.5794, 1.22, 2.286", \
-            "0.165, 0.2699, 0.5216, 0.9237, 1.568, 2.632", \
-            "0.2073, 0.3474, 0.6867, 1.248, 2.041, 3.1" \
+            "0.04574, 0.07761, 0.1861, 0.4709, 1.111, 2.176", \
+            "0.07566, 0.1128, 0.2253, 0.5119, 1.152, 2.217", \
+            "0.1389, 0.196, 0.3394, 0.6352, 1.276, 2.342", \
+            "0.3075, 0.4247, 0.6622, 1.079, 1.776, 2.848", \
+            "0.3699, 0.6434, 0.9838, 1.527, 2.374, 3.511" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03288, 0.07254, 0.2211, 0.6173, 1.509, 2.994", \
-            "0.04507, 0.07571, 0.2213, 0.6175, 1.509, 2.994", \
-            "0.08507, 0.1267, 0.2409, 0.6175, 1.509, 2.994", \
-            "0.1807, 0.2566, 0.4373, 0.7439, 1.522, 2.994", \
-            "0.2788, 0.3803, 0.6262, 1.027, 1.7, 3.021" \
+            "0.03486, 0.07437, 0.2229, 0.6191, 1.511, 2.996", \
+            "0.06028, 0.09455, 0.2359, 0.6306, 1.522, 3.007", \
+            "0.1509, 0.1837, 0.3081, 0.6741, 1.556, 3.04", \
+            "0.5407, 0.5586, 0.6727, 1.001, 1.778, 3.2", \
+            "1.065, 1.076, 1.163, 1.49, 2.223, 3.53" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03251, 0.05344, 0.126, 0.3163, 0.745, 1.459", \
-            "0.05724, 0.08265, 0.156, 0.347, 0.776, 1.491", \
-            "0.09255, 0.141, 0.247, 0.4402, 0.8695, 1.584", \
-            "0.1513, 0.2449, 0.4585, 0.7853, 1.247, 1.96", \
-            "0.1883, 0.3173, 0.6161, 1.085, 1.724, 2.465" \
+            "0.03736, 0.05858, 0.131, 0.3221, 0.751, 1.465", \
+            "0.06982, 0.0994, 0.1799, 0.3729, 0.8022, 1.517", \
+            "0.1322, 0.1824, 0.2997, 0.5178, 0.9542, 1.67", \
+            "0.2749, 0.3964, 0.6154, 0.9649, 1.506, 2.266", \
+            "0.2862, 0.5789, 0.9214, 1.402, 2.1, 2.975" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02044, 0.04593, 0.1413, 0.3953, 0.967, 1.919", \
-            "0.03345, 0.05153, 0.1415, 0.3958, 0.967, 1.919", \
-            "0.07063, 0.1002, 0.1709, 0.3966, 0.9669, 1.919", \
-            "0.1673, 0.2275, 0.3597, 0.5643, 1.01, 1.919", \
-            "0.2667, 0.353, 0.5425, 0.8294, 1.244, 2.006" \
+            "0.02363, 0.04867, 0.1438, 0.3979, 0.9695, 1.922", \
+            "0.05234, 0.07562, 0.1646, 0.4145, 0.985, 1.937", \
+            "0.1431, 0.1673, 0.2541, 0.4851, 1.037, 1.984", \
+            "0.5161, 0.5339, 0.6229, 0.8578, 1.363, 2.245", \
+            "1.015, 1.029, 1.107, 1.351, 1.866, 2.707" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04058, 0.06896, 0.1753, 0.4588, 1.098, 2.163", \
-            "0.06678, 0.09676, 0.2032, 0.4873, 1.126, 2.191", \
-            "0.1009, 0.1513, 0.2773, 0.562, 1.201, 2.266", \
-            "0.08579, 0.2077, 0.4584, 0.8434, 1.498, 2.564", \
-            "-0.04518, 0.1554, 0.5513, 1.099, 1.881, 2.958" \
+            "0.04262, 0.07146, 0.178, 0.4631, 1.102, 2.167", \
+            "0.07628, 0.1132, 0.2237, 0.5089, 1.148, 2.213", \
+            "0.1206, 0.1957, 0.3478, 0.6436, 1.284, 2.349", \
+            "0.05896, 0.241, 0.6502, 1.089, 1.784, 2.859", \
+            "-0.3831, 0.01086, 0.693, 1.444, 2.291, 3.428" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0328, 0.07257, 0.2214, 0.618, 1.51, 2.997", \
-            "0.03902, 0.07485, 0.2218, 0.6182, 1.51, 2.997", \
-            "0.07253, 0.1102, 0.2362, 0.618, 1.51, 2.997", \
-            "0.1887, 0.2482, 0.3953, 0.7144, 1.524, 2.997", \
-            "0.3224, 0.4068, 0.5947, 0.9411, 1.659, 3.026" \
+            "0.0339, 0.07313, 0.2214, 0.6181, 1.51, 2.997", \
+            "0.04891, 0.08589, 0.2248, 0.6184, 1.51, 2.997", \
+            "0.106, 0.1539, 0.264, 0.6277, 1.511, 2.998", \
+            "0.2562, 0.4019, 0.5661, 0.7876, 1.575, 3.016", \
+            "0.3689, 0.5664, 0.9877, 1.15, 1.778, 3.121" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05905, 0.07849, 0.15, 0.3409, 0.7696, 1.484", \
-            "0.08942, 0.1091, 0.1811, 0.3713, 0.7999, 1.514", \
-            "0.1349, 0.1562, 0.2289, 0.4209, 0.8494, 1.564", \
-            "0.2102, 0.2381, 0.3152, 0.5073, 0.9368, 1.651", \
-            "0.2577, 0.2935, 0.3798, 0.5749, 1.005, 1.721" \
+            "0.06221, 0.0817, 0.1532, 0.345, 0.7763, 1.491", \
+            "0.09771, 0.1179, 0.1903, 0.3823, 0.8109, 1.525", \
+            "0.1607, 0.1841, 0.258, 0.4493, 0.8781, 1.593", \
+            "0.2908, 0.3324, 0.4291, 0.628, 1.058, 1.773", \
+            "0.3285, 0.3935, 0.5305, 0.7597, 1.199, 1.915" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0217, 0.04645, 0.1413, 0.3956, 0.9675, 1.921", \
-            "0.02234, 0.04673, 0.1415, 0.396, 0.9676, 1.921", \
-            "0.02597, 0.04931, 0.1427, 0.3964, 0.9676, 1.921", \
-            "0.03858, 0.06, 0.1463, 0.3974, 0.9686, 1.921", \
-            "0.05217, 0.07415, 0.1554, 0.4007, 0.9699, 1.922" \
+            "0.02185, 0.04653, 0.1414, 0.3956, 0.9674, 1.921", \
+            "0.02344, 0.04776, 0.1419, 0.3959, 0.9675, 1.921", \
+            "0.03017, 0.05269, 0.1436, 0.3968, 0.9677, 1.921", \
+            "0.06008, 0.08543, 0.1672, 0.404, 0.9695, 1.921", \
+            "0.09764, 0.1308, 0.2175, 0.4358, 0.9791, 1.923" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03986, 0.03986, 0.03986, 0.03986, 0.03986, 0.03986", \
-            "0.06834, 0.06834, 0.06834, 0.06834, 0.06834, 0.06834", \
-            "0.09916, 0.09916, 0.09916, 0.09916, 0.09916, 0.09916", \
-            "0.1589, 0.1589, 0.1589, 0.1589, 0.1589, 0.1589", \
-            "0.1997, 0.1997, 0.1997, 0.1997, 0.1997, 0.1997" \
+            "0.04309, 0.04309, 0.04309, 0.04309, 0.04309, 0.04309", \
+            "0.0687, 0.0687, 0.0687, 0.0687, 0.0687, 0.0687", \
+            "0.1109, 0.1109, 0.1109, 0.1109, 0.1109, 0.1109", \
+            "0.2202, 0.2202, 0.2202, 0.2202, 0.2202, 0.2202", \
+            "0.3056, 0.3056, 0.3056, 0.3056, 0.3056, 0.3056" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0199, 0.0199, 0.0199, 0.0199, 0.0199, 0.0199", \
-            "0.03914, 0.03914, 0.03914, 0.03914, 0.03914, 0.03914", \
-            "0.07154, 0.07154, 0.07154, 0.07154, 0.07154, 0.07154", \
-            "0.1722, 0.1722, 0.1722, 0.1722, 0.1722, 0.1722", \
-            "0.2789, 0.2789, 0.2789, 0.2789, 0.2789, 0.2789" \
+            "0.02282, 0.02282, 0.02282, 0.02282, 0.02282, 0.02282", \
+            "0.0396, 0.0396, 0.0396, 0.0396, 0.0396, 0.0396", \
+            "0.08145, 0.08145, 0.08145, 0.08145, 0.08145, 0.08145", \
+            "0.2442, 0.2442, 0.2442, 0.2442, 0.2442, 0.2442", \
+            "0.4568, 0.4568, 0.4568, 0.4568, 0.4568, 0.4568" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
+            "0.02358, 0.02358, 0.02358, 0.02358, 0.02358, 0.02358", \
             "0.02371, 0.02371, 0.02371, 0.02371, 0.02371, 0.02371", \
-            "0.02464, 0.02464, 0.02464, 0.02464, 0.02464, 0.02464", \
-            "0.03296, 0.03296, 0.03296, 0.03296, 0.03296, 0.03296", \
-            "0.07176, 0.07176, 0.07176, 0.07176, 0.07176, 0.07176", \
-            "0.1239, 0.1239, 0.1239, 0.1239, 0.1239, 0.1239" \
+            "0.03369, 0.03369, 0.03369, 0.03369, 0.03369, 0.03369", \
+            "0.1482, 0.1482, 0.1482, 0.1482, 0.1482, 0.1482", \
+            "0.4407, 0.4407, 0.4407, 0.4407, 0.4407, 0.4407" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02769, 0.02769, 0.02769, 0.02769, 0.02769, 0.02769", \
-            "0.0799, 0.0799, 0.0799, 0.0799, 0.0799, 0.0799", \
-            "0.2425, 0.2425, 0.2425, 0.2425, 0.2425, 0.2425", \
-            "0.9001, 0.9001, 0.9001, 0.9001, 0.9001, 0.9001", \
-            "1.777, 1.777, 1.777, 1.777, 1.777, 1.777" \
+            "0.0243, 0.0243, 0.0243, 0.0243, 0.0243, 0.0243", \
+            "0.0689, 0.0689, 0.0689, 0.0689, 0.0689, 0.0689", \
+            "0.2202, 0.2202, 0.2202, 0.2202, 0.2202, 0.2202", \
+            "0.9303, 0.9303, 0.9303, 0.9303, 0.9303, 0.9303", \
+            "2.067, 2.067, 2.067, 2.067, 2.067, 2.067" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005201, 0.005505, 0.005722, 0.005669, 0.005494, 0.005772", \
-            "0.004979, 0.00512, 0.00544, 0.005665, 0.005763, 0.005738", \
-            "0.00535, 0.005265, 0.005273, 0.00547, 0.005643, 0.005715", \
-            "0.007782, 0.007284, 0.006548, 0.005995, 0.005772, 0.005744", \
-            "0.01146, 0.01062, 0.009158, 0.007765, 0.006771, 0.006291" \
+            "0.005246, 0.005577, 0.005757, 0.005711, 0.005899, 0.005916", \
+            "0.004973, 0.005129, 0.005446, 0.005638, 0.005728, 0.005763", \
+            "0.005643, 0.005288, 0.005285, 0.005465, 0.005636, 0.005724", \
+            "0.01259, 0.01073, 0.007215, 0.006051, 0.005754, 0.005719", \
+            "0.02484, 0.02236, 0.01525, 0.008657, 0.006837, 0.006252" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001029, -0.0007411, -0.0005624, -0.0005066, -0.000484, -0.0004789", \
-            "-0.001332, -0.001124, -0.0007751, -0.0005891, -0.0005177, -0.0004918", \
-            "-0.001022, -0.001079, -0.000971, -0.0007401, -0.0005924, -0.0005282", \
-            "0.001414, 0.0008981, 0.0001567, -0.0003094, -0.0004532, -0.0004715", \
-            "0.005113, 0.004263, 0.002729, 0.001344, 0.00046, 0.00005326" \
+            "-0.0009709, -0.0006812, -0.0005322, -0.0004478, -0.0004693, -0.0004639", \
+            "-0.001288, -0.001103, -0.0007593, -0.0005668, -0.000498, -0.000473", \
+            "0.00006826, -0.0006991, -0.0009346, -0.0007373, -0.0005933, -0.0005277", \
+            "0.008266, 0.006299, 0.002139, -0.00006705, -0.000437, -0.0004828", \
+            "0.01889, 0.01669, 0.01049, 0.003375, 0.0007326, 0.00007963" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01302, 0.013, 0.01296, 0.01282, 0.01313, 0.01313", \
-            "0.01289, 0.01291, 0.0129, 0.01294, 0.01294, 0.01295", \
-            "0.01337, 0.01337, 0.01341, 0.01337, 0.01337, 0.01338", \
-            "0.01624, 0.01624, 0.01625, 0.01623, 0.01623, 0.01623", \
-            "0.02052, 0.02051, 0.02051, 0.0205, 0.0205, 0.0205" \
+            "0.01309, 0.01308, 0.01317, 0.01268, 0.01268, 0.01268", \
+            "0.01289, 0.0129, 0.01281, 0.01298, 0.01298, 0.01298", \
+            "0.01358, 0.01369, 0.01371, 0.01376, 0.01376, 0.01376", \
+            "0.01915, 0.01953, 0.01949, 0.01956, 0.01956, 0.01955", \
+            "0.02827, 0.02927, 0.02844, 0.0281, 0.02807, 0.02806" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01038, 0.01039, 0.01038, 0.01032, 0.01032, 0.01032", \
-            "0.01025, 0.01026, 0.01028, 0.01022, 0.01023, 0.01023", \
-            "0.01074, 0.01074, 0.01073, 0.0107, 0.0107, 0.0107", \
-            "0.01359, 0.01359, 0.01359, 0.01359, 0.01359, 0.01359", \
-            "0.01783, 0.01784, 0.01784, 0.01784, 0.01784, 0.01784" \
+            "0.01046, 0.01046, 0.01046, 0.01035, 0.01, 0.01", \
+            "0.01025, 0.01025, 0.01028, 0.01043, 0.01043, 0.01044", \
+            "0.01069, 0.01087, 0.01094, 0.01096, 0.01096, 0.01096", \
+            "0.01479, 0.01522, 0.01613, 0.01653, 0.01655, 0.01655", \
+            "0.02284, 0.02317, 0.02389, 0.02466, 0.02487, 0.02487" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003;
-      rise_capacitance : 0.003005;
-      rise_capacitance_range (0.00181, 0.004199);
-      fall_capacitance : 0.002996;
-      fall_capacitance_range (0.001793, 0.004199);
+      capacitance : 0.002999;
+      rise_capacitance : 0.003006;
+      rise_capacitance_range (0.001809, 0.004204);
+      fall_capacitance : 0.002992;
+      fall_capacitance_range (0.001792, 0.004192);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0007825");
+          values ("-0.0007828");
         }
         fall_power (scalar) {
-          values ("0.0007797");
+          values ("0.0007789");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005806;
-      rise_capacitance : 0.005806;
-      rise_capacitance_range (0.005777, 0.005834);
-      fall_capacitance : 0.005806;
-      fall_capacitance_range (0.005778, 0.005835);
+      capacitance : 0.005823;
+      rise_capacitance : 0.00583;
+      rise_capacitance_range (0.005804, 0.005856);
+      fall_capacitance : 0.005817;
+      fall_capacitance_range (0.00579, 0.005843);
     }
   }
 }

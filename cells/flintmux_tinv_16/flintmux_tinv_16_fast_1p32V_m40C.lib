@@ -83,44 +83,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03106, 0.05283, 0.1288, 0.3279, 0.7761, 1.522", \
-            "0.04514, 0.07066, 0.1478, 0.3477, 0.7957, 1.542", \
-            "0.06413, 0.1007, 0.1973, 0.4018, 0.8497, 1.596", \
-            "0.1011, 0.1626, 0.3133, 0.5878, 1.071, 1.815", \
-            "0.1261, 0.208, 0.407, 0.7528, 1.323, 2.112" \
+            "0.03303, 0.05513, 0.1311, 0.3309, 0.7788, 1.525", \
+            "0.05113, 0.07747, 0.1576, 0.3582, 0.8064, 1.553", \
+            "0.07764, 0.1158, 0.2149, 0.4261, 0.8746, 1.62", \
+            "0.1445, 0.2138, 0.3743, 0.6564, 1.154, 1.913", \
+            "0.1883, 0.2972, 0.5182, 0.8815, 1.464, 2.28" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02242, 0.05059, 0.157, 0.4418, 1.083, 2.151", \
-            "0.03119, 0.05649, 0.1574, 0.4422, 1.083, 2.151", \
-            "0.05613, 0.08564, 0.1819, 0.4463, 1.083, 2.151", \
-            "0.122, 0.17, 0.2946, 0.5598, 1.13, 2.156", \
-            "0.1887, 0.2544, 0.4138, 0.7136, 1.29, 2.244" \
+            "0.02357, 0.0511, 0.1573, 0.4421, 1.083, 2.151", \
+            "0.03703, 0.06257, 0.1627, 0.4441, 1.084, 2.152", \
+            "0.07916, 0.107, 0.2023, 0.4653, 1.092, 2.157", \
+            "0.2307, 0.2664, 0.3812, 0.6382, 1.211, 2.22", \
+            "0.4358, 0.4673, 0.5988, 0.8817, 1.449, 2.406" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03346, 0.05001, 0.1051, 0.2481, 0.5699, 1.106", \
-            "0.04483, 0.06501, 0.1227, 0.2663, 0.5881, 1.124", \
-            "0.0635, 0.09611, 0.1752, 0.329, 0.6513, 1.187", \
-            "0.1013, 0.1592, 0.2965, 0.5274, 0.9034, 1.444", \
-            "0.1292, 0.207, 0.3928, 0.7006, 1.169, 1.779" \
+            "0.03518, 0.05201, 0.1073, 0.251, 0.5728, 1.109", \
+            "0.0531, 0.07453, 0.1351, 0.2803, 0.6021, 1.138", \
+            "0.07497, 0.1103, 0.1929, 0.3533, 0.6796, 1.215", \
+            "0.1396, 0.2052, 0.3553, 0.5994, 0.9891, 1.552", \
+            "0.1924, 0.2873, 0.496, 0.829, 1.32, 1.953" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01911, 0.03899, 0.1125, 0.3089, 0.7508, 1.487", \
-            "0.02415, 0.044, 0.1137, 0.3096, 0.7508, 1.487", \
-            "0.04785, 0.07136, 0.1398, 0.3169, 0.7508, 1.487", \
-            "0.1199, 0.1621, 0.2567, 0.4391, 0.8166, 1.502", \
-            "0.193, 0.2535, 0.3848, 0.6004, 0.9917, 1.618" \
+            "0.01974, 0.03942, 0.1128, 0.3092, 0.751, 1.487", \
+            "0.02918, 0.04952, 0.1198, 0.3121, 0.7527, 1.489", \
+            "0.06959, 0.09268, 0.1609, 0.3403, 0.7649, 1.495", \
+            "0.2167, 0.2495, 0.3415, 0.5242, 0.91, 1.588", \
+            "0.4119, 0.4443, 0.5572, 0.7717, 1.165, 1.807" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01842, 0.03786, 0.1127, 0.3113, 0.7578, 1.501", \
-            "0.03069, 0.06395, 0.1407, 0.3389, 0.7852, 1.529", \
-            "0.02139, 0.09032, 0.2187, 0.4235, 0.8697, 1.613", \
-            "-0.137, 0.02931, 0.3206, 0.7037, 1.207, 1.95", \
-            "-0.4359, -0.1644, 0.289, 0.8712, 1.598, 2.399" \
+            "0.02046, 0.04179, 0.1172, 0.316, 0.7625, 1.506", \
+            "0.03613, 0.07677, 0.1649, 0.3649, 0.8113, 1.555", \
+            "-0.05733, 0.1119, 0.2765, 0.507, 0.9585, 1.703", \
+            "-0.4861, -0.3575, 0.4092, 0.9026, 1.485, 2.272", \
+            "-1.13, -0.9148, -0.0304, 1.123, 1.984, 2.917" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01386, 0.04509, 0.1559, 0.4419, 1.083, 2.151", \
-            "0.03057, 0.05827, 0.1563, 0.4423, 1.083, 2.151", \
-            "0.0669, 0.1135, 0.2022, 0.4464, 1.083, 2.151", \
-            "0.184, 0.2632, 0.4226, 0.6613, 1.149, 2.151", \
-            "0.3126, 0.4294, 0.6529, 0.9759, 1.44, 2.279" \
+            "0.01716, 0.04851, 0.1579, 0.4436, 1.085, 2.153", \
+            "0.043, 0.07983, 0.1775, 0.4533, 1.094, 2.162", \
+            "0.1046, 0.1737, 0.273, 0.5095, 1.125, 2.189", \
+            "0.314, 0.3954, 0.667, 0.8837, 1.387, 2.363", \
+            "0.5832, 0.6759, 1.029, 1.437, 1.867, 2.744" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04189, 0.05941, 0.1145, 0.2574, 0.5785, 1.114", \
-            "0.069, 0.08742, 0.1425, 0.2857, 0.6067, 1.142", \
-            "0.1067, 0.1301, 0.187, 0.3301, 0.6509, 1.186", \
-            "0.1638, 0.2016, 0.27, 0.4144, 0.735, 1.269", \
-            "0.1956, 0.2472, 0.3322, 0.4835, 0.808, 1.343" \
+            "0.04433, 0.06302, 0.1188, 0.2626, 0.5844, 1.12", \
+            "0.07183, 0.0942, 0.152, 0.297, 0.6186, 1.154", \
+            "0.1137, 0.1401, 0.2015, 0.3469, 0.6693, 1.205", \
+            "0.1711, 0.2097, 0.2899, 0.4514, 0.7857, 1.329", \
+            "0.1569, 0.2145, 0.3201, 0.5063, 0.8637, 1.424" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04255, 0.04156, 0.1126, 0.3089, 0.7509, 1.487", \
-            "0.02966, 0.0426, 0.1131, 0.3091, 0.7509, 1.487", \
-            "0.03789, 0.04932, 0.1144, 0.3088, 0.7508, 1.487", \
-            "0.06718, 0.07721, 0.1294, 0.313, 0.7512, 1.486", \
-            "0.09657, 0.1069, 0.1548, 0.3279, 0.7584, 1.488" \
+            "0.04515, 0.04198, 0.1128, 0.309, 0.7509, 1.487", \
+            "0.02987, 0.04346, 0.1136, 0.3094, 0.7509, 1.487", \
+            "0.0358, 0.04811, 0.1149, 0.3093, 0.7507, 1.487", \
+            "0.04992, 0.05907, 0.1205, 0.3106, 0.7509, 1.487", \
+            "0.05864, 0.06625, 0.1259, 0.3131, 0.7516, 1.487" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02737, 0.02737, 0.02737, 0.02737, 0.02737, 0.02737", \
-            "0.0499, 0.0499, 0.0499, 0.0499, 0.0499, 0.0499", \
-            "0.08303, 0.08303, 0.08303, 0.08303, 0.08303, 0.08303", \
-            "0.14, 0.14, 0.14, 0.14, 0.14, 0.14", \
-            "0.1789, 0.1789, 0.1789, 0.1789, 0.1789, 0.1789" \
+            "0.02861, 0.02861, 0.02861, 0.02861, 0.02861, 0.02861", \
+            "0.0493, 0.0493, 0.0493, 0.0493, 0.0493, 0.0493", \
+            "0.0844, 0.0844, 0.0844, 0.0844, 0.0844, 0.0844", \
+            "0.1602, 0.1602, 0.1602, 0.1602, 0.1602, 0.1602", \
+            "0.2235, 0.2235, 0.2235, 0.2235, 0.2235, 0.2235" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01591, 0.01591, 0.01591, 0.01591, 0.01591, 0.01591", \
-            "0.03666, 0.03666, 0.03666, 0.03666, 0.03666, 0.03666", \
-            "0.08672, 0.08672, 0.08672, 0.08672, 0.08672, 0.08672", \
-            "0.2346, 0.2346, 0.2346, 0.2346, 0.2346, 0.2346", \
-            "0.4008, 0.4008, 0.4008, 0.4008, 0.4008, 0.4008" \
+            "0.0165, 0.0165, 0.0165, 0.0165, 0.0165, 0.0165", \
+            "0.03478, 0.03478, 0.03478, 0.03478, 0.03478, 0.03478", \
+            "0.08119, 0.08119, 0.08119, 0.08119, 0.08119, 0.08119", \
+            "0.2368, 0.2368, 0.2368, 0.2368, 0.2368, 0.2368", \
+            "0.4309, 0.4309, 0.4309, 0.4309, 0.4309, 0.4309" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.005767, 0.005767, 0.005767, 0.005767, 0.005767, 0.005767", \
-            "0.006955, 0.006955, 0.006955, 0.006955, 0.006955, 0.006955", \
-            "0.01496, 0.01496, 0.01496, 0.01496, 0.01496, 0.01496", \
-            "0.05863, 0.05863, 0.05863, 0.05863, 0.05863, 0.05863", \
-            "0.1198, 0.1198, 0.1198, 0.1198, 0.1198, 0.1198" \
+            "0.005303, 0.005303, 0.005303, 0.005303, 0.005303, 0.005303", \
+            "0.006537, 0.006537, 0.006537, 0.006537, 0.006537, 0.006537", \
+            "0.01477, 0.01477, 0.01477, 0.01477, 0.01477, 0.01477", \
+            "0.09718, 0.09718, 0.09718, 0.09718, 0.09718, 0.09718", \
+            "0.313, 0.313, 0.313, 0.313, 0.313, 0.313" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01617, 0.01617, 0.01617, 0.01617, 0.01617, 0.01617", \
-            "0.07482, 0.07482, 0.07482, 0.07482, 0.07482, 0.07482", \
-            "0.2547, 0.2547, 0.2547, 0.2547, 0.2547, 0.2547", \
-            "0.9876, 0.9876, 0.9876, 0.9876, 0.9876, 0.9876", \
-            "1.967, 1.967, 1.967, 1.967, 1.967, 1.967" \
+            "0.01348, 0.01348, 0.01348, 0.01348, 0.01348, 0.01348", \
+            "0.07411, 0.07411, 0.07411, 0.07411, 0.07411, 0.07411", \
+            "0.2623, 0.2623, 0.2623, 0.2623, 0.2623, 0.2623", \
+            "1.082, 1.082, 1.082, 1.082, 1.082, 1.082", \
+            "2.306, 2.306, 2.306, 2.306, 2.306, 2.306" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1059, 0.1088, 0.1104, 0.1114, 0.1106, 0.1099", \
-            "0.1046, 0.1056, 0.1076, 0.1112, 0.1126, 0.1121", \
-            "0.1272, 0.1219, 0.1159, 0.1128, 0.1122, 0.1126", \
-            "0.2609, 0.2464, 0.2135, 0.1763, 0.1493, 0.1349", \
-            "0.4479, 0.429, 0.3806, 0.3095, 0.2413, 0.1973" \
+            "0.1062, 0.1092, 0.1099, 0.1108, 0.1128, 0.1137", \
+            "0.1057, 0.106, 0.1088, 0.1094, 0.1105, 0.1117", \
+            "0.1452, 0.1332, 0.12, 0.1147, 0.1129, 0.1132", \
+            "0.3741, 0.3421, 0.27, 0.1986, 0.1581, 0.1394", \
+            "0.7159, 0.6741, 0.5588, 0.4012, 0.2764, 0.2139" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.001475, 0.0003815, 0.00144, 0.00183, 0.002715, 0.00287", \
-            "-0.003955, -0.002929, -0.0006493, 0.0003374, 0.0009781, 0.001277", \
-            "0.014, 0.009631, 0.004969, 0.003437, 0.002713, 0.002452", \
-            "0.1453, 0.1289, 0.09373, 0.05776, 0.0338, 0.0213", \
-            "0.3318, 0.31, 0.2556, 0.1808, 0.115, 0.07541" \
+            "-0.001107, 0.0007225, 0.001754, 0.0019, 0.002054, 0.002208", \
+            "-0.002234, -0.002228, -0.0003116, 0.001302, 0.001846, 0.002116", \
+            "0.04045, 0.02528, 0.009771, 0.004431, 0.002753, 0.00217", \
+            "0.2761, 0.2403, 0.1609, 0.08307, 0.04182, 0.02486", \
+            "0.5963, 0.5538, 0.4389, 0.2805, 0.1524, 0.09029" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07004, 0.07067, 0.07094, 0.07119, 0.07148, 0.07157", \
-            "0.07027, 0.07078, 0.071, 0.07179, 0.07213, 0.07315", \
-            "0.07714, 0.0763, 0.07616, 0.07571, 0.07588, 0.07609", \
-            "0.1065, 0.1032, 0.101, 0.1006, 0.1006, 0.1008", \
-            "0.1426, 0.1402, 0.1367, 0.1351, 0.1344, 0.1343" \
+            "0.07016, 0.07085, 0.07098, 0.07058, 0.07216, 0.07215", \
+            "0.06963, 0.07068, 0.07109, 0.07072, 0.07096, 0.07123", \
+            "0.07822, 0.07982, 0.0776, 0.07673, 0.07675, 0.07692", \
+            "0.1075, 0.1376, 0.1305, 0.1153, 0.1117, 0.1103", \
+            "0.1607, 0.1939, 0.2384, 0.1894, 0.1673, 0.1615" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05875, 0.05937, 0.05899, 0.05915, 0.05955, 0.05967", \
-            "0.05883, 0.05924, 0.05983, 0.05914, 0.05941, 0.05954", \
-            "0.06327, 0.06376, 0.06418, 0.0645, 0.06475, 0.06488", \
-            "0.08632, 0.08697, 0.08763, 0.08804, 0.08829, 0.08841", \
-            "0.1197, 0.1204, 0.1212, 0.1218, 0.1221, 0.1223" \
+            "0.05899, 0.05957, 0.05916, 0.06014, 0.05964, 0.05976", \
+            "0.05883, 0.05945, 0.05985, 0.06158, 0.06183, 0.06197", \
+            "0.06321, 0.06479, 0.0659, 0.06619, 0.06659, 0.06683", \
+            "0.08192, 0.08586, 0.08987, 0.09321, 0.0966, 0.09906", \
+            "0.1046, 0.1107, 0.1176, 0.1245, 0.1318, 0.1382" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.05409;
-      rise_capacitance : 0.05474;
-      rise_capacitance_range (0.048, 0.06149);
-      fall_capacitance : 0.05343;
-      fall_capacitance_range (0.04658, 0.06028);
+      capacitance : 0.0542;
+      rise_capacitance : 0.05495;
+      rise_capacitance_range (0.04799, 0.0619);
+      fall_capacitance : 0.05345;
+      fall_capacitance_range (0.04655, 0.06034);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.04159");
+          values ("-0.04155");
         }
         fall_power (scalar) {
-          values ("0.04222");
+          values ("0.04226");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02405;
-      rise_capacitance : 0.02405;
-      rise_capacitance_range (0.02072, 0.02737);
+      capacitance : 0.02404;
+      rise_capacitance : 0.02404;
+      rise_capacitance_range (0.0208, 0.02728);
       fall_capacitance : 0.02405;
-      fall_capacitance_range (0.02073, 0.02737);
+      fall_capacitance_range (0.02072, 0.02738);
     }
   }
 }

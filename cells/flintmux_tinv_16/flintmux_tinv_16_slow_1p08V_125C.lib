@@ -83,44 +83,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06782, 0.1214, 0.3098, 0.8081, 1.928, 3.793", \
-            "0.09575, 0.1493, 0.3395, 0.8384, 1.958, 3.824", \
-            "0.1453, 0.2144, 0.4107, 0.9108, 2.031, 3.897", \
-            "0.2295, 0.3553, 0.6494, 1.193, 2.314, 4.18", \
-            "0.2895, 0.4616, 0.86, 1.532, 2.691, 4.558" \
+            "0.07069, 0.1245, 0.3129, 0.812, 1.931, 3.797", \
+            "0.105, 0.1617, 0.3529, 0.8525, 1.973, 3.839", \
+            "0.1728, 0.2467, 0.4536, 0.9566, 2.078, 3.944", \
+            "0.2846, 0.4184, 0.7251, 1.293, 2.423, 4.285", \
+            "0.3927, 0.5803, 1, 1.695, 2.902, 4.775" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05065, 0.1191, 0.378, 1.07, 2.627, 5.221", \
-            "0.05231, 0.1191, 0.3784, 1.07, 2.627, 5.221", \
-            "0.07969, 0.1421, 0.3812, 1.07, 2.627, 5.221", \
-            "0.1781, 0.2625, 0.5, 1.105, 2.627, 5.221", \
-            "0.2727, 0.3893, 0.6734, 1.265, 2.669, 5.221" \
+            "0.05092, 0.1193, 0.3782, 1.07, 2.627, 5.221", \
+            "0.0595, 0.1245, 0.3802, 1.072, 2.628, 5.222", \
+            "0.1023, 0.1646, 0.4019, 1.078, 2.633, 5.227", \
+            "0.2697, 0.3516, 0.5872, 1.194, 2.677, 5.248", \
+            "0.4676, 0.5706, 0.8501, 1.448, 2.835, 5.321" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07149, 0.1101, 0.2421, 0.5888, 1.368, 2.666", \
-            "0.09365, 0.1336, 0.2677, 0.6146, 1.394, 2.692", \
-            "0.1407, 0.1957, 0.3409, 0.6902, 1.47, 2.769", \
-            "0.2354, 0.3477, 0.5932, 1.007, 1.792, 3.091", \
-            "0.306, 0.465, 0.8179, 1.364, 2.22, 3.522" \
+            "0.07441, 0.113, 0.2455, 0.5932, 1.372, 2.67", \
+            "0.1047, 0.148, 0.2839, 0.6323, 1.412, 2.71", \
+            "0.1765, 0.2369, 0.394, 0.7496, 1.53, 2.828", \
+            "0.2886, 0.4104, 0.6722, 1.114, 1.932, 3.234", \
+            "0.4115, 0.5833, 0.96, 1.537, 2.454, 3.8" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04274, 0.08931, 0.262, 0.7235, 1.761, 3.489", \
-            "0.0437, 0.08944, 0.2622, 0.7236, 1.761, 3.489", \
-            "0.06299, 0.1109, 0.2687, 0.7236, 1.761, 3.489", \
-            "0.1562, 0.2263, 0.394, 0.7788, 1.763, 3.489", \
-            "0.2527, 0.3548, 0.5677, 0.9617, 1.84, 3.493" \
+            "0.04267, 0.08938, 0.2622, 0.7238, 1.761, 3.489", \
+            "0.04875, 0.09546, 0.2658, 0.7257, 1.763, 3.491", \
+            "0.08445, 0.1338, 0.2963, 0.7393, 1.77, 3.497", \
+            "0.243, 0.3153, 0.4896, 0.8947, 1.857, 3.542", \
+            "0.4301, 0.5265, 0.7507, 1.166, 2.074, 3.683" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03507, 0.08041, 0.2562, 0.7208, 1.765, 3.505", \
-            "0.06445, 0.1122, 0.2876, 0.7525, 1.797, 3.537", \
-            "0.1019, 0.1941, 0.3841, 0.8487, 1.893, 3.633", \
-            "0.09327, 0.3134, 0.7042, 1.233, 2.276, 4.016", \
-            "-0.02937, 0.3204, 0.9337, 1.706, 2.788, 4.527" \
+            "0.03764, 0.08348, 0.26, 0.7254, 1.77, 3.51", \
+            "0.07226, 0.1303, 0.3103, 0.7749, 1.819, 3.559", \
+            "0.1261, 0.2398, 0.4643, 0.9322, 1.976, 3.715", \
+            "-0.159, 0.4152, 0.9376, 1.542, 2.615, 4.355", \
+            "-0.7401, 0.2319, 1.328, 2.205, 3.421, 5.193" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0311, 0.1079, 0.3753, 1.07, 2.627, 5.221", \
-            "0.04355, 0.1102, 0.3751, 1.07, 2.627, 5.221", \
-            "0.09269, 0.1654, 0.3851, 1.07, 2.627, 5.221", \
-            "0.2404, 0.3829, 0.6184, 1.143, 2.627, 5.221", \
-            "0.415, 0.6139, 0.9373, 1.439, 2.707, 5.221" \
+            "0.03267, 0.1095, 0.3764, 1.071, 2.628, 5.222", \
+            "0.05882, 0.1336, 0.3882, 1.08, 2.637, 5.231", \
+            "0.1438, 0.2418, 0.4613, 1.112, 2.662, 5.257", \
+            "0.4136, 0.6515, 0.8882, 1.392, 2.813, 5.366", \
+            "0.7184, 1.032, 1.477, 1.908, 3.164, 5.585" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.09411, 0.1337, 0.264, 0.6049, 1.37, 2.645", \
-            "0.1279, 0.1683, 0.2984, 0.6392, 1.405, 2.679", \
-            "0.213, 0.2567, 0.3872, 0.7277, 1.493, 2.768", \
-            "0.3678, 0.4312, 0.5688, 0.9081, 1.671, 2.945", \
-            "0.4714, 0.5553, 0.7085, 1.046, 1.809, 3.081" \
+            "0.09729, 0.1378, 0.2686, 0.6103, 1.376, 2.651", \
+            "0.1361, 0.1825, 0.3167, 0.659, 1.425, 2.7", \
+            "0.2223, 0.279, 0.4197, 0.7633, 1.53, 2.805", \
+            "0.3974, 0.4713, 0.6266, 0.9788, 1.748, 3.025", \
+            "0.5198, 0.607, 0.7871, 1.16, 1.943, 3.226" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1051, 0.09411, 0.2623, 0.7235, 1.761, 3.489", \
-            "0.07439, 0.09412, 0.2625, 0.7237, 1.761, 3.489", \
-            "0.0672, 0.09906, 0.2631, 0.7236, 1.761, 3.489", \
-            "0.1109, 0.1337, 0.2736, 0.7245, 1.76, 3.489", \
-            "0.1573, 0.1782, 0.2969, 0.7293, 1.762, 3.489" \
+            "0.1078, 0.09414, 0.2623, 0.7235, 1.761, 3.489", \
+            "0.06285, 0.09544, 0.2629, 0.7237, 1.761, 3.489", \
+            "0.06813, 0.1011, 0.2644, 0.7238, 1.761, 3.489", \
+            "0.09816, 0.123, 0.2727, 0.7246, 1.761, 3.489", \
+            "0.1239, 0.1443, 0.2841, 0.727, 1.761, 3.489" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05156, 0.05156, 0.05156, 0.05156, 0.05156, 0.05156", \
-            "0.08701, 0.08701, 0.08701, 0.08701, 0.08701, 0.08701", \
-            "0.1456, 0.1456, 0.1456, 0.1456, 0.1456, 0.1456", \
-            "0.2624, 0.2624, 0.2624, 0.2624, 0.2624, 0.2624", \
-            "0.342, 0.342, 0.342, 0.342, 0.342, 0.342" \
+            "0.05487, 0.05487, 0.05487, 0.05487, 0.05487, 0.05487", \
+            "0.08377, 0.08377, 0.08377, 0.08377, 0.08377, 0.08377", \
+            "0.1429, 0.1429, 0.1429, 0.1429, 0.1429, 0.1429", \
+            "0.2717, 0.2717, 0.2717, 0.2717, 0.2717, 0.2717", \
+            "0.3748, 0.3748, 0.3748, 0.3748, 0.3748, 0.3748" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.029, 0.029, 0.029, 0.029, 0.029, 0.029", \
-            "0.05126, 0.05126, 0.05126, 0.05126, 0.05126, 0.05126", \
-            "0.1103, 0.1103, 0.1103, 0.1103, 0.1103, 0.1103", \
-            "0.2962, 0.2962, 0.2962, 0.2962, 0.2962, 0.2962", \
-            "0.4894, 0.4894, 0.4894, 0.4894, 0.4894, 0.4894" \
+            "0.03116, 0.03116, 0.03116, 0.03116, 0.03116, 0.03116", \
+            "0.04867, 0.04867, 0.04867, 0.04867, 0.04867, 0.04867", \
+            "0.1035, 0.1035, 0.1035, 0.1035, 0.1035, 0.1035", \
+            "0.2823, 0.2823, 0.2823, 0.2823, 0.2823, 0.2823", \
+            "0.484, 0.484, 0.484, 0.484, 0.484, 0.484" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01551, 0.01551, 0.01551, 0.01551, 0.01551, 0.01551", \
-            "0.008709, 0.008709, 0.008709, 0.008709, 0.008709, 0.008709", \
-            "-0.001894, -0.001894, -0.001894, -0.001894, -0.001894, -0.001894", \
-            "-0.03484, -0.03484, -0.03484, -0.03484, -0.03484, -0.03484", \
-            "-0.07473, -0.07473, -0.07473, -0.07473, -0.07473, -0.07473" \
+            "0.01082, 0.01082, 0.01082, 0.01082, 0.01082, 0.01082", \
+            "0.009129, 0.009129, 0.009129, 0.009129, 0.009129, 0.009129", \
+            "-0.0005482, -0.0005482, -0.0005482, -0.0005482, -0.0005482, -0.0005482", \
+            "-0.03439, -0.03439, -0.03439, -0.03439, -0.03439, -0.03439", \
+            "-0.08185, -0.08185, -0.08185, -0.08185, -0.08185, -0.08185" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02327, 0.02327, 0.02327, 0.02327, 0.02327, 0.02327", \
-            "0.07574, 0.07574, 0.07574, 0.07574, 0.07574, 0.07574", \
-            "0.2409, 0.2409, 0.2409, 0.2409, 0.2409, 0.2409", \
-            "0.9131, 0.9131, 0.9131, 0.9131, 0.9131, 0.9131", \
-            "1.813, 1.813, 1.813, 1.813, 1.813, 1.813" \
+            "0.01568, 0.01568, 0.01568, 0.01568, 0.01568, 0.01568", \
+            "0.0716, 0.0716, 0.0716, 0.0716, 0.0716, 0.0716", \
+            "0.2445, 0.2445, 0.2445, 0.2445, 0.2445, 0.2445", \
+            "0.9558, 0.9558, 0.9558, 0.9558, 0.9558, 0.9558", \
+            "1.914, 1.914, 1.914, 1.914, 1.914, 1.914" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06467, 0.06708, 0.06787, 0.06747, 0.07019, 0.06999", \
-            "0.06321, 0.06491, 0.06651, 0.06871, 0.06936, 0.07001", \
-            "0.0628, 0.06395, 0.06605, 0.06753, 0.06881, 0.06969", \
-            "0.07295, 0.07081, 0.06887, 0.06857, 0.06923, 0.0699", \
-            "0.09587, 0.09037, 0.08153, 0.07531, 0.07242, 0.07156" \
+            "0.0653, 0.06771, 0.06891, 0.0679, 0.07041, 0.07082", \
+            "0.06323, 0.06498, 0.06728, 0.06945, 0.06985, 0.07044", \
+            "0.06215, 0.06375, 0.06604, 0.06784, 0.06908, 0.07", \
+            "0.07839, 0.0738, 0.0704, 0.06923, 0.0695, 0.07004", \
+            "0.1247, 0.1106, 0.08981, 0.07817, 0.07363, 0.07219" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.00221, 0.003319, 0.003579, 0.004369, 0.004253, 0.004447", \
-            "-0.0003145, 0.001013, 0.002075, 0.002892, 0.003276, 0.003518", \
-            "-0.001088, -0.0003144, 0.001194, 0.002387, 0.003016, 0.003357", \
-            "0.008287, 0.006394, 0.004276, 0.00346, 0.003409, 0.003522", \
-            "0.03068, 0.02552, 0.01707, 0.01062, 0.007173, 0.005686" \
+            "0.002866, 0.004043, 0.005029, 0.003743, 0.002919, 0.003096", \
+            "-0.0002753, 0.001142, 0.002894, 0.003962, 0.004332, 0.004568", \
+            "-0.0001469, -0.00005325, 0.001352, 0.002413, 0.003019, 0.003351", \
+            "0.02492, 0.01602, 0.0072, 0.004402, 0.003792, 0.003722", \
+            "0.06741, 0.05174, 0.02829, 0.01427, 0.008498, 0.006325" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04386, 0.04482, 0.04517, 0.04571, 0.04615, 0.04648", \
-            "0.04303, 0.04388, 0.04437, 0.04494, 0.04536, 0.0457", \
-            "0.04357, 0.04409, 0.04463, 0.04493, 0.04528, 0.04558", \
-            "0.04751, 0.04719, 0.04716, 0.04757, 0.04796, 0.04827", \
-            "0.05328, 0.05225, 0.05176, 0.05174, 0.05202, 0.0523" \
+            "0.04402, 0.045, 0.04495, 0.04576, 0.04617, 0.04648", \
+            "0.04268, 0.04387, 0.04447, 0.04519, 0.0457, 0.04604", \
+            "0.04077, 0.04387, 0.04458, 0.04498, 0.04532, 0.0456", \
+            "0.04246, 0.04688, 0.04777, 0.04806, 0.04832, 0.04858", \
+            "0.05381, 0.06481, 0.05777, 0.05501, 0.05448, 0.05451" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03793, 0.039, 0.03833, 0.03873, 0.03883, 0.03901", \
-            "0.03764, 0.03781, 0.03788, 0.03795, 0.03817, 0.03836", \
-            "0.03762, 0.03792, 0.03838, 0.03873, 0.03898, 0.03917", \
-            "0.03976, 0.04014, 0.04059, 0.04092, 0.04115, 0.04133", \
-            "0.04381, 0.04416, 0.04458, 0.04495, 0.04522, 0.0454" \
+            "0.03816, 0.03916, 0.03822, 0.03894, 0.0393, 0.03948", \
+            "0.03781, 0.03795, 0.03828, 0.03848, 0.0387, 0.03889", \
+            "0.03774, 0.03814, 0.03845, 0.0387, 0.03894, 0.03913", \
+            "0.03992, 0.04076, 0.04143, 0.04183, 0.04213, 0.04237", \
+            "0.0435, 0.0447, 0.04588, 0.04681, 0.04761, 0.04819" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.04805;
-      rise_capacitance : 0.04876;
-      rise_capacitance_range (0.04252, 0.05499);
-      fall_capacitance : 0.04733;
-      fall_capacitance_range (0.04102, 0.05365);
+      capacitance : 0.048;
+      rise_capacitance : 0.04871;
+      rise_capacitance_range (0.04244, 0.05497);
+      fall_capacitance : 0.04729;
+      fall_capacitance_range (0.04098, 0.0536);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.02429");
+          values ("-0.02427");
         }
         fall_power (scalar) {
-          values ("0.02487");
+          values ("0.02488");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02214;
-      rise_capacitance : 0.02214;
-      rise_capacitance_range (0.01973, 0.02454);
-      fall_capacitance : 0.02214;
-      fall_capacitance_range (0.01973, 0.02455);
+      capacitance : 0.0221;
+      rise_capacitance : 0.0221;
+      rise_capacitance_range (0.0197, 0.0245);
+      fall_capacitance : 0.02211;
+      fall_capacitance_range (0.01969, 0.02453);
     }
   }
 }

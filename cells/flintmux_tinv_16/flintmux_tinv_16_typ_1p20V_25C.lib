@@ -83,44 +83,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04587, 0.08018, 0.2003, 0.517, 1.229, 2.414", \
-            "0.06786, 0.1035, 0.2246, 0.5422, 1.254, 2.44", \
-            "0.09898, 0.1505, 0.2875, 0.6056, 1.318, 2.504", \
-            "0.1552, 0.2449, 0.4608, 0.8516, 1.573, 2.759", \
-            "0.1968, 0.3174, 0.6047, 1.097, 1.911, 3.1" \
+            "0.04813, 0.08268, 0.203, 0.5201, 1.232, 2.418", \
+            "0.07584, 0.1144, 0.2371, 0.5546, 1.267, 2.453", \
+            "0.1155, 0.1692, 0.3117, 0.6357, 1.347, 2.533", \
+            "0.2098, 0.3056, 0.5309, 0.9319, 1.675, 2.861", \
+            "0.292, 0.4303, 0.7354, 1.244, 2.079, 3.302" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03376, 0.07783, 0.2447, 0.6911, 1.696, 3.369", \
-            "0.0397, 0.07974, 0.2448, 0.6912, 1.696, 3.369", \
-            "0.06632, 0.1092, 0.2571, 0.6913, 1.696, 3.369", \
-            "0.1444, 0.2091, 0.3821, 0.7691, 1.707, 3.369", \
-            "0.2178, 0.3063, 0.5223, 0.9461, 1.815, 3.392" \
+            "0.0343, 0.0781, 0.2449, 0.6913, 1.696, 3.369", \
+            "0.04562, 0.08643, 0.2478, 0.6928, 1.697, 3.371", \
+            "0.08942, 0.1302, 0.2791, 0.7042, 1.701, 3.375", \
+            "0.2424, 0.3, 0.4665, 0.856, 1.778, 3.408", \
+            "0.4357, 0.4997, 0.6998, 1.112, 1.987, 3.533" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0475, 0.07144, 0.1516, 0.3607, 0.8305, 1.613", \
-            "0.06457, 0.09096, 0.1725, 0.3829, 0.8528, 1.635", \
-            "0.09661, 0.1382, 0.2402, 0.454, 0.9247, 1.708", \
-            "0.1546, 0.2368, 0.4223, 0.7232, 1.222, 2.006", \
-            "0.2001, 0.3127, 0.5716, 0.9811, 1.591, 2.404" \
+            "0.04965, 0.0737, 0.1542, 0.3638, 0.8338, 1.616", \
+            "0.07535, 0.1043, 0.1896, 0.4007, 0.8708, 1.654", \
+            "0.1137, 0.1587, 0.2678, 0.4937, 0.966, 1.749", \
+            "0.2041, 0.294, 0.4936, 0.81, 1.34, 2.14", \
+            "0.2899, 0.4172, 0.699, 1.135, 1.774, 2.638" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02722, 0.05557, 0.1603, 0.4406, 1.071, 2.121", \
-            "0.03056, 0.05761, 0.1607, 0.441, 1.071, 2.121", \
-            "0.05119, 0.08357, 0.1777, 0.4419, 1.071, 2.121", \
-            "0.1321, 0.1851, 0.3048, 0.5457, 1.1, 2.121", \
-            "0.2085, 0.2869, 0.451, 0.7258, 1.247, 2.18" \
+            "0.02744, 0.05578, 0.1606, 0.441, 1.071, 2.122", \
+            "0.03496, 0.064, 0.1658, 0.4431, 1.073, 2.123", \
+            "0.07407, 0.1061, 0.2036, 0.4654, 1.082, 2.129", \
+            "0.2207, 0.2713, 0.3951, 0.6437, 1.206, 2.2", \
+            "0.4037, 0.4633, 0.6256, 0.9109, 1.454, 2.393" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02553, 0.05652, 0.1752, 0.4896, 1.196, 2.374", \
-            "0.04794, 0.08692, 0.2053, 0.5195, 1.226, 2.404", \
-            "0.06413, 0.1457, 0.2966, 0.611, 1.318, 2.495", \
-            "-0.004422, 0.1834, 0.5248, 0.9719, 1.682, 2.859", \
-            "-0.1924, 0.11, 0.6378, 1.312, 2.168, 3.345" \
+            "0.02802, 0.06007, 0.1792, 0.4939, 1.201, 2.379", \
+            "0.05572, 0.1036, 0.2291, 0.5435, 1.25, 2.428", \
+            "0.07457, 0.1876, 0.37, 0.6965, 1.403, 2.581", \
+            "-0.3724, 0.1585, 0.726, 1.234, 2.009, 3.196", \
+            "-0.8968, -0.6529, 0.8662, 1.736, 2.708, 3.973" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02046, 0.07028, 0.2434, 0.6912, 1.696, 3.369", \
-            "0.03611, 0.07643, 0.2435, 0.6913, 1.696, 3.369", \
-            "0.0764, 0.1342, 0.2663, 0.6912, 1.696, 3.369", \
-            "0.1993, 0.3101, 0.499, 0.8179, 1.703, 3.369", \
-            "0.3451, 0.4901, 0.7589, 1.148, 1.87, 3.383" \
+            "0.02312, 0.07262, 0.2449, 0.6926, 1.697, 3.371", \
+            "0.05019, 0.1001, 0.2589, 0.7011, 1.706, 3.379", \
+            "0.1241, 0.2037, 0.341, 0.7392, 1.732, 3.405", \
+            "0.353, 0.5207, 0.7527, 1.053, 1.918, 3.528", \
+            "0.6372, 0.7968, 1.289, 1.575, 2.318, 3.801" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06186, 0.08714, 0.1674, 0.3757, 0.8439, 1.624", \
-            "0.09412, 0.1199, 0.1999, 0.4083, 0.8768, 1.657", \
-            "0.1543, 0.185, 0.2664, 0.4748, 0.943, 1.723", \
-            "0.2519, 0.2995, 0.3906, 0.5983, 1.065, 1.845", \
-            "0.3148, 0.3786, 0.4869, 0.6968, 1.163, 1.943" \
+            "0.06453, 0.09089, 0.1718, 0.3811, 0.8502, 1.631", \
+            "0.09914, 0.1306, 0.2145, 0.4248, 0.8938, 1.675", \
+            "0.1626, 0.2016, 0.2897, 0.5008, 0.9702, 1.751", \
+            "0.2788, 0.3278, 0.4331, 0.6569, 1.133, 1.918", \
+            "0.3391, 0.4034, 0.532, 0.7779, 1.274, 2.07" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06548, 0.05909, 0.1606, 0.4407, 1.071, 2.121", \
-            "0.04197, 0.05934, 0.1609, 0.441, 1.071, 2.121", \
-            "0.0486, 0.06582, 0.1623, 0.441, 1.071, 2.121", \
-            "0.08423, 0.09787, 0.1753, 0.4429, 1.071, 2.121", \
-            "0.1199, 0.1335, 0.2006, 0.4514, 1.073, 2.121" \
+            "0.06816, 0.05923, 0.1606, 0.4407, 1.071, 2.121", \
+            "0.04189, 0.06091, 0.1612, 0.4412, 1.071, 2.121", \
+            "0.04781, 0.06623, 0.1632, 0.4412, 1.071, 2.121", \
+            "0.06938, 0.08275, 0.1704, 0.4422, 1.071, 2.121", \
+            "0.08468, 0.0955, 0.1786, 0.445, 1.072, 2.121" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03548, 0.03548, 0.03548, 0.03548, 0.03548, 0.03548", \
-            "0.06276, 0.06276, 0.06276, 0.06276, 0.06276, 0.06276", \
-            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
-            "0.1893, 0.1893, 0.1893, 0.1893, 0.1893, 0.1893", \
-            "0.2426, 0.2426, 0.2426, 0.2426, 0.2426, 0.2426" \
+            "0.03748, 0.03748, 0.03748, 0.03748, 0.03748, 0.03748", \
+            "0.06262, 0.06262, 0.06262, 0.06262, 0.06262, 0.06262", \
+            "0.1085, 0.1085, 0.1085, 0.1085, 0.1085, 0.1085", \
+            "0.2044, 0.2044, 0.2044, 0.2044, 0.2044, 0.2044", \
+            "0.2821, 0.2821, 0.2821, 0.2821, 0.2821, 0.2821" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01837, 0.01837, 0.01837, 0.01837, 0.01837, 0.01837", \
-            "0.03933, 0.03933, 0.03933, 0.03933, 0.03933, 0.03933", \
-            "0.09513, 0.09513, 0.09513, 0.09513, 0.09513, 0.09513", \
-            "0.2537, 0.2537, 0.2537, 0.2537, 0.2537, 0.2537", \
-            "0.4242, 0.4242, 0.4242, 0.4242, 0.4242, 0.4242" \
+            "0.02097, 0.02097, 0.02097, 0.02097, 0.02097, 0.02097", \
+            "0.03905, 0.03905, 0.03905, 0.03905, 0.03905, 0.03905", \
+            "0.08875, 0.08875, 0.08875, 0.08875, 0.08875, 0.08875", \
+            "0.2478, 0.2478, 0.2478, 0.2478, 0.2478, 0.2478", \
+            "0.4354, 0.4354, 0.4354, 0.4354, 0.4354, 0.4354" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.008943, 0.008943, 0.008943, 0.008943, 0.008943, 0.008943", \
-            "0.00608, 0.00608, 0.00608, 0.00608, 0.00608, 0.00608", \
-            "0.003017, 0.003017, 0.003017, 0.003017, 0.003017, 0.003017", \
-            "-0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129, -0.0008129", \
-            "-0.001367, -0.001367, -0.001367, -0.001367, -0.001367, -0.001367" \
+            "0.007571, 0.007571, 0.007571, 0.007571, 0.007571, 0.007571", \
+            "0.006061, 0.006061, 0.006061, 0.006061, 0.006061, 0.006061", \
+            "0.003005, 0.003005, 0.003005, 0.003005, 0.003005, 0.003005", \
+            "-0.001873, -0.001873, -0.001873, -0.001873, -0.001873, -0.001873", \
+            "-0.002878, -0.002878, -0.002878, -0.002878, -0.002878, -0.002878" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01823, 0.01823, 0.01823, 0.01823, 0.01823, 0.01823", \
-            "0.07381, 0.07381, 0.07381, 0.07381, 0.07381, 0.07381", \
-            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
-            "0.939, 0.939, 0.939, 0.939, 0.939, 0.939", \
-            "1.869, 1.869, 1.869, 1.869, 1.869, 1.869" \
+            "0.01375, 0.01375, 0.01375, 0.01375, 0.01375, 0.01375", \
+            "0.0716, 0.0716, 0.0716, 0.0716, 0.0716, 0.0716", \
+            "0.2494, 0.2494, 0.2494, 0.2494, 0.2494, 0.2494", \
+            "0.9813, 0.9813, 0.9813, 0.9813, 0.9813, 0.9813", \
+            "1.979, 1.979, 1.979, 1.979, 1.979, 1.979" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08339, 0.08573, 0.08622, 0.08793, 0.08572, 0.08803", \
-            "0.08118, 0.08277, 0.0858, 0.08891, 0.09018, 0.09142", \
-            "0.08361, 0.08357, 0.08453, 0.0869, 0.08839, 0.0892", \
-            "0.1213, 0.1145, 0.1036, 0.09585, 0.09223, 0.09105", \
-            "0.1817, 0.1712, 0.1488, 0.1254, 0.1094, 0.1013" \
+            "0.08391, 0.08655, 0.08663, 0.08703, 0.08908, 0.0859", \
+            "0.08083, 0.08278, 0.08577, 0.08717, 0.08777, 0.08909", \
+            "0.08557, 0.08464, 0.08516, 0.0868, 0.08821, 0.08905", \
+            "0.1522, 0.1363, 0.1131, 0.09955, 0.09385, 0.0919", \
+            "0.273, 0.2462, 0.1893, 0.1401, 0.1152, 0.1043" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0008352, 0.002115, 0.002445, 0.00334, 0.003569, 0.003718", \
-            "-0.002395, -0.0009428, 0.0007557, 0.002103, 0.002596, 0.002842", \
-            "-0.0009214, -0.0009095, 0.00002973, 0.001128, 0.001841, 0.002196", \
-            "0.03388, 0.02722, 0.01699, 0.009933, 0.006339, 0.004779", \
-            "0.09383, 0.08276, 0.05985, 0.03725, 0.02233, 0.01462" \
+            "0.001429, 0.002672, 0.003463, 0.003308, 0.00333, 0.003486", \
+            "-0.002438, -0.0009267, 0.001327, 0.002381, 0.002823, 0.003053", \
+            "0.004904, 0.001482, 0.0007493, 0.00173, 0.002301, 0.002609", \
+            "0.08131, 0.06105, 0.03043, 0.01391, 0.00779, 0.005476", \
+            "0.1923, 0.164, 0.1054, 0.05375, 0.02773, 0.01701" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.056, 0.05676, 0.05731, 0.05739, 0.05766, 0.05805", \
-            "0.05515, 0.05593, 0.05712, 0.05678, 0.05716, 0.05744", \
-            "0.05709, 0.05725, 0.05777, 0.05857, 0.05903, 0.05934", \
-            "0.06714, 0.06578, 0.06513, 0.06523, 0.06544, 0.06566", \
-            "0.08082, 0.07849, 0.077, 0.07652, 0.0765, 0.07668" \
+            "0.05614, 0.05693, 0.05686, 0.05739, 0.05792, 0.05802", \
+            "0.05448, 0.05587, 0.05677, 0.05613, 0.05655, 0.05725", \
+            "0.05386, 0.05691, 0.05748, 0.05823, 0.05856, 0.05883", \
+            "0.0658, 0.07491, 0.06959, 0.06847, 0.06805, 0.06808", \
+            "0.08318, 0.1099, 0.1029, 0.08924, 0.08582, 0.08492" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04754, 0.04818, 0.04777, 0.04804, 0.0482, 0.04834", \
-            "0.04697, 0.04725, 0.04747, 0.04725, 0.04744, 0.04758", \
-            "0.04785, 0.04825, 0.04862, 0.04883, 0.04901, 0.04915", \
-            "0.05462, 0.05508, 0.05557, 0.05591, 0.05612, 0.05626", \
-            "0.06537, 0.06588, 0.06642, 0.06684, 0.06713, 0.06729" \
+            "0.04778, 0.04832, 0.04787, 0.04845, 0.04842, 0.04856", \
+            "0.04713, 0.04742, 0.04757, 0.04795, 0.04814, 0.04827", \
+            "0.04794, 0.04867, 0.0491, 0.04936, 0.04952, 0.04966", \
+            "0.05449, 0.05622, 0.05772, 0.05875, 0.05956, 0.06011", \
+            "0.06323, 0.06578, 0.0684, 0.07073, 0.07303, 0.07485" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.05084;
-      rise_capacitance : 0.05155;
-      rise_capacitance_range (0.045, 0.0581);
-      fall_capacitance : 0.05013;
-      fall_capacitance_range (0.04351, 0.05674);
+      capacitance : 0.05078;
+      rise_capacitance : 0.05146;
+      rise_capacitance_range (0.04504, 0.05789);
+      fall_capacitance : 0.0501;
+      fall_capacitance_range (0.04349, 0.0567);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.03196");
+          values ("-0.03193");
         }
         fall_power (scalar) {
-          values ("0.03246");
+          values ("0.0325");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02306;
+      capacitance : 0.02307;
       rise_capacitance : 0.02306;
-      rise_capacitance_range (0.0202, 0.02592);
-      fall_capacitance : 0.02306;
-      fall_capacitance_range (0.0202, 0.02592);
+      rise_capacitance_range (0.02018, 0.02595);
+      fall_capacitance : 0.02308;
+      fall_capacitance_range (0.02022, 0.02593);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02366, 0.04337, 0.1123, 0.2921, 0.6957, 1.369", \
-            "0.03972, 0.06742, 0.1373, 0.3175, 0.7215, 1.395", \
-            "0.06013, 0.1056, 0.2118, 0.3976, 0.801, 1.474", \
-            "0.09598, 0.1749, 0.3593, 0.6705, 1.129, 1.797", \
-            "0.1203, 0.2249, 0.4697, 0.8821, 1.504, 2.238" \
+            "0.02632, 0.04697, 0.116, 0.2961, 0.7002, 1.373", \
+            "0.04857, 0.07764, 0.1543, 0.3364, 0.741, 1.414", \
+            "0.09776, 0.1408, 0.2489, 0.4538, 0.8628, 1.537", \
+            "0.1841, 0.3185, 0.5, 0.8089, 1.315, 2.023", \
+            "0.2316, 0.4438, 0.7622, 1.157, 1.789, 2.608" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0167, 0.04217, 0.1376, 0.3922, 0.9649, 1.919", \
-            "0.03207, 0.05361, 0.1379, 0.3924, 0.9649, 1.919", \
-            "0.05955, 0.09482, 0.1795, 0.398, 0.9649, 1.919", \
-            "0.1366, 0.1967, 0.3386, 0.5854, 1.04, 1.923", \
-            "0.2213, 0.3012, 0.4883, 0.809, 1.305, 2.067" \
+            "0.01992, 0.04461, 0.1399, 0.3944, 0.967, 1.921", \
+            "0.04746, 0.07014, 0.1569, 0.4066, 0.9786, 1.933", \
+            "0.1406, 0.1576, 0.24, 0.4664, 1.018, 1.968", \
+            "0.5272, 0.5356, 0.5957, 0.8107, 1.306, 2.179", \
+            "1.044, 1.051, 1.093, 1.281, 1.773, 2.598" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01976, 0.03357, 0.08184, 0.208, 0.4917, 0.9646", \
-            "0.03555, 0.0584, 0.1102, 0.2367, 0.5205, 0.9936", \
-            "0.05446, 0.09471, 0.1837, 0.3245, 0.6081, 1.081", \
-            "0.08188, 0.1559, 0.3218, 0.5862, 0.9599, 1.434", \
-            "0.09464, 0.1943, 0.4211, 0.7846, 1.307, 1.903" \
+            "0.02355, 0.03858, 0.08701, 0.2135, 0.4978, 0.971", \
+            "0.04656, 0.07156, 0.1315, 0.262, 0.5467, 1.02", \
+            "0.08844, 0.1325, 0.2278, 0.3913, 0.6901, 1.166", \
+            "0.1052, 0.2706, 0.4664, 0.7462, 1.166, 1.712", \
+            "0.06339, 0.2984, 0.6878, 1.081, 1.637, 2.313" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01082, 0.02795, 0.09261, 0.2645, 0.6513, 1.295", \
-            "0.02528, 0.04101, 0.09433, 0.2648, 0.6512, 1.295", \
-            "0.05373, 0.08044, 0.1411, 0.2771, 0.6512, 1.295", \
-            "0.133, 0.1852, 0.2955, 0.4735, 0.762, 1.318", \
-            "0.2197, 0.2929, 0.4483, 0.6884, 1.043, 1.516" \
+            "0.01506, 0.03144, 0.0954, 0.2672, 0.654, 1.298", \
+            "0.04386, 0.05988, 0.1186, 0.2841, 0.6685, 1.312", \
+            "0.1351, 0.1491, 0.2082, 0.3623, 0.7252, 1.359", \
+            "0.5077, 0.5174, 0.5688, 0.7253, 1.07, 1.649", \
+            "1.007, 1.015, 1.058, 1.206, 1.558, 2.131" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02542, 0.0434, 0.1106, 0.2896, 0.6929, 1.365", \
-            "0.04114, 0.06493, 0.1337, 0.313, 0.7163, 1.389", \
-            "0.04183, 0.08855, 0.1895, 0.3771, 0.7809, 1.453", \
-            "-0.08921, 0.02916, 0.2542, 0.5684, 1.034, 1.71", \
-            "-0.3564, -0.162, 0.1991, 0.6716, 1.291, 2.045" \
+            "0.02783, 0.04661, 0.1142, 0.2939, 0.6976, 1.37", \
+            "0.04719, 0.0758, 0.1533, 0.334, 0.7374, 1.41", \
+            "0.03692, 0.0957, 0.2252, 0.434, 0.8439, 1.517", \
+            "-0.2882, -0.1026, 0.2894, 0.7054, 1.228, 1.944", \
+            "-0.775, -0.5899, 0.1145, 0.8103, 1.554, 2.391" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01689, 0.04222, 0.1377, 0.3923, 0.9651, 1.919", \
-            "0.02701, 0.04923, 0.1383, 0.3927, 0.9651, 1.919", \
-            "0.05886, 0.08746, 0.1693, 0.3982, 0.965, 1.919", \
-            "0.163, 0.2152, 0.33, 0.5503, 1.027, 1.927", \
-            "0.2806, 0.3569, 0.5147, 0.7726, 1.245, 2.044" \
+            "0.01855, 0.04327, 0.1379, 0.3924, 0.9652, 1.92", \
+            "0.03356, 0.05912, 0.1466, 0.3941, 0.9657, 1.92", \
+            "0.07509, 0.1145, 0.2066, 0.4231, 0.9728, 1.922", \
+            "0.193, 0.2609, 0.4662, 0.6755, 1.123, 1.997", \
+            "0.3354, 0.4016, 0.6809, 1.065, 1.447, 2.225" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04596, 0.05984, 0.1076, 0.2336, 0.5178, 0.9908", \
-            "0.07239, 0.08698, 0.1351, 0.2609, 0.5457, 1.019", \
-            "0.1095, 0.1271, 0.1771, 0.3043, 0.588, 1.061", \
-            "0.1689, 0.1956, 0.2546, 0.3836, 0.6681, 1.141", \
-            "0.2038, 0.2395, 0.3104, 0.4455, 0.7328, 1.207" \
+            "0.04964, 0.06361, 0.1114, 0.2379, 0.5235, 0.9961", \
+            "0.07969, 0.09488, 0.1434, 0.2707, 0.555, 1.028", \
+            "0.1231, 0.1425, 0.1941, 0.3209, 0.6048, 1.078", \
+            "0.2026, 0.2372, 0.3089, 0.445, 0.7311, 1.205", \
+            "0.227, 0.2788, 0.3794, 0.5408, 0.8387, 1.315" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01338, 0.02957, 0.09283, 0.2646, 0.6512, 1.296", \
-            "0.01463, 0.03044, 0.09305, 0.2649, 0.6514, 1.296", \
-            "0.0198, 0.03457, 0.09475, 0.2653, 0.6514, 1.296", \
-            "0.03401, 0.04859, 0.1028, 0.2678, 0.6523, 1.296", \
-            "0.0481, 0.06362, 0.1158, 0.2746, 0.6555, 1.298" \
+            "0.01349, 0.02967, 0.09288, 0.2646, 0.6513, 1.296", \
+            "0.01569, 0.03137, 0.09366, 0.2648, 0.6512, 1.296", \
+            "0.02256, 0.03741, 0.09595, 0.2655, 0.6516, 1.296", \
+            "0.04491, 0.06217, 0.1171, 0.2752, 0.6539, 1.296", \
+            "0.07061, 0.09291, 0.1536, 0.3031, 0.668, 1.302" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03521, 0.03521, 0.03521, 0.03521, 0.03521, 0.03521", \
-            "0.05963, 0.05963, 0.05963, 0.05963, 0.05963, 0.05963", \
-            "0.09163, 0.09163, 0.09163, 0.09163, 0.09163, 0.09163", \
-            "0.1513, 0.1513, 0.1513, 0.1513, 0.1513, 0.1513", \
-            "0.1929, 0.1929, 0.1929, 0.1929, 0.1929, 0.1929" \
+            "0.03749, 0.03749, 0.03749, 0.03749, 0.03749, 0.03749", \
+            "0.06066, 0.06066, 0.06066, 0.06066, 0.06066, 0.06066", \
+            "0.1004, 0.1004, 0.1004, 0.1004, 0.1004, 0.1004", \
+            "0.1895, 0.1895, 0.1895, 0.1895, 0.1895, 0.1895", \
+            "0.2634, 0.2634, 0.2634, 0.2634, 0.2634, 0.2634" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01827, 0.01827, 0.01827, 0.01827, 0.01827, 0.01827", \
-            "0.03575, 0.03575, 0.03575, 0.03575, 0.03575, 0.03575", \
-            "0.07044, 0.07044, 0.07044, 0.07044, 0.07044, 0.07044", \
-            "0.1721, 0.1721, 0.1721, 0.1721, 0.1721, 0.1721", \
-            "0.2807, 0.2807, 0.2807, 0.2807, 0.2807, 0.2807" \
+            "0.02065, 0.02065, 0.02065, 0.02065, 0.02065, 0.02065", \
+            "0.03653, 0.03653, 0.03653, 0.03653, 0.03653, 0.03653", \
+            "0.07812, 0.07812, 0.07812, 0.07812, 0.07812, 0.07812", \
+            "0.2192, 0.2192, 0.2192, 0.2192, 0.2192, 0.2192", \
+            "0.3959, 0.3959, 0.3959, 0.3959, 0.3959, 0.3959" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0198, 0.0198, 0.0198, 0.0198, 0.0198, 0.0198", \
-            "0.0238, 0.0238, 0.0238, 0.0238, 0.0238, 0.0238", \
-            "0.04716, 0.04716, 0.04716, 0.04716, 0.04716, 0.04716", \
-            "0.1429, 0.1429, 0.1429, 0.1429, 0.1429, 0.1429", \
-            "0.2699, 0.2699, 0.2699, 0.2699, 0.2699, 0.2699" \
+            "0.01897, 0.01897, 0.01897, 0.01897, 0.01897, 0.01897", \
+            "0.02368, 0.02368, 0.02368, 0.02368, 0.02368, 0.02368", \
+            "0.05502, 0.05502, 0.05502, 0.05502, 0.05502, 0.05502", \
+            "0.3398, 0.3398, 0.3398, 0.3398, 0.3398, 0.3398", \
+            "0.6377, 0.6377, 0.6377, 0.6377, 0.6377, 0.6377" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02549, 0.02549, 0.02549, 0.02549, 0.02549, 0.02549", \
-            "0.07912, 0.07912, 0.07912, 0.07912, 0.07912, 0.07912", \
-            "0.2515, 0.2515, 0.2515, 0.2515, 0.2515, 0.2515", \
-            "0.9449, 0.9449, 0.9449, 0.9449, 0.9449, 0.9449", \
-            "1.869, 1.869, 1.869, 1.869, 1.869, 1.869" \
+            "0.02262, 0.02262, 0.02262, 0.02262, 0.02262, 0.02262", \
+            "0.07567, 0.07567, 0.07567, 0.07567, 0.07567, 0.07567", \
+            "0.2559, 0.2559, 0.2559, 0.2559, 0.2559, 0.2559", \
+            "1.158, 1.158, 1.158, 1.158, 1.158, 1.158", \
+            "2.307, 2.307, 2.307, 2.307, 2.307, 2.307" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01907, 0.02051, 0.02173, 0.02235, 0.02121, 0.02226", \
-            "0.01996, 0.01987, 0.02067, 0.02157, 0.02195, 0.02233", \
-            "0.02682, 0.02505, 0.02293, 0.02205, 0.02213, 0.02222", \
-            "0.05917, 0.05457, 0.046, 0.03722, 0.03065, 0.02716", \
-            "0.104, 0.09769, 0.08404, 0.06741, 0.05204, 0.04172" \
+            "0.01912, 0.02065, 0.02191, 0.02213, 0.02259, 0.02267", \
+            "0.02107, 0.02, 0.02065, 0.0215, 0.02196, 0.02217", \
+            "0.03854, 0.03144, 0.02363, 0.02215, 0.02207, 0.02221", \
+            "0.1261, 0.1141, 0.07961, 0.04326, 0.0316, 0.02725", \
+            "0.2523, 0.2393, 0.1949, 0.1156, 0.06046, 0.04372" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.005978, -0.004439, -0.003292, -0.002907, -0.002746, -0.002744", \
-            "-0.005662, -0.005455, -0.004301, -0.003348, -0.002969, -0.002827", \
-            "0.0008216, -0.001045, -0.002785, -0.003076, -0.00291, -0.002789", \
-            "0.03294, 0.0278, 0.01826, 0.009665, 0.004118, 0.00136", \
-            "0.0777, 0.07068, 0.05529, 0.03717, 0.02255, 0.01365" \
+            "-0.00588, -0.004304, -0.003205, -0.002819, -0.00267, -0.002741", \
+            "-0.003142, -0.004986, -0.004263, -0.003356, -0.002923, -0.002765", \
+            "0.01839, 0.01026, -0.0008436, -0.002853, -0.002898, -0.002801", \
+            "0.1085, 0.09751, 0.06526, 0.02352, 0.006407, 0.001983", \
+            "0.2267, 0.2152, 0.1774, 0.1069, 0.04057, 0.0183" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04215, 0.04219, 0.04214, 0.04235, 0.04249, 0.04249", \
-            "0.04239, 0.0424, 0.04259, 0.04311, 0.04321, 0.0432", \
-            "0.04493, 0.04492, 0.04498, 0.04502, 0.04502, 0.04501", \
-            "0.05745, 0.0574, 0.05738, 0.05737, 0.05736, 0.05736", \
-            "0.07511, 0.07507, 0.07501, 0.07499, 0.07499, 0.07498" \
+            "0.04226, 0.04228, 0.04218, 0.04157, 0.04199, 0.042", \
+            "0.04248, 0.04258, 0.04268, 0.04214, 0.04214, 0.04213", \
+            "0.04523, 0.04611, 0.04651, 0.04635, 0.04634, 0.04633", \
+            "0.0643, 0.06806, 0.06737, 0.06641, 0.06642, 0.06638", \
+            "0.09065, 0.09966, 0.1059, 0.09682, 0.09508, 0.09489" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0307, 0.0307, 0.03069, 0.03069, 0.03076, 0.03088", \
-            "0.03092, 0.03092, 0.03102, 0.03104, 0.03105, 0.03105", \
-            "0.03343, 0.03344, 0.03344, 0.03362, 0.0334, 0.03341", \
-            "0.04578, 0.0458, 0.04581, 0.04582, 0.04579, 0.04579", \
-            "0.06328, 0.06331, 0.06334, 0.06336, 0.06337, 0.06337" \
+            "0.03078, 0.03078, 0.0308, 0.03051, 0.03013, 0.03081", \
+            "0.0309, 0.03095, 0.03098, 0.03145, 0.03163, 0.03164", \
+            "0.03251, 0.03336, 0.03421, 0.03432, 0.03436, 0.03436", \
+            "0.04681, 0.04767, 0.04996, 0.05237, 0.05293, 0.05295", \
+            "0.07296, 0.07361, 0.07522, 0.07782, 0.07968, 0.08" \
           );
         }
       }
@@ -276,27 +276,27 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.009866;
-      rise_capacitance : 0.009871;
-      rise_capacitance_range (0.005504, 0.01424);
-      fall_capacitance : 0.009861;
-      fall_capacitance_range (0.005482, 0.01424);
+      capacitance : 0.009843;
+      rise_capacitance : 0.00984;
+      rise_capacitance_range (0.005501, 0.01418);
+      fall_capacitance : 0.009846;
+      fall_capacitance_range (0.005476, 0.01422);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.002293");
+          values ("-0.002294");
         }
         fall_power (scalar) {
-          values ("0.002302");
+          values ("0.002299");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01129;
+      capacitance : 0.0113;
       rise_capacitance : 0.01129;
-      rise_capacitance_range (0.01121, 0.01137);
-      fall_capacitance : 0.01129;
+      rise_capacitance_range (0.01122, 0.01136);
+      fall_capacitance : 0.0113;
       fall_capacitance_range (0.01121, 0.01138);
     }
   }

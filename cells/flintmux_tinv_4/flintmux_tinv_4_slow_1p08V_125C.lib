@@ -83,44 +83,44 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05142, 0.1005, 0.2711, 0.7213, 1.734, 3.421", \
-            "0.07822, 0.126, 0.2984, 0.7499, 1.763, 3.45", \
-            "0.1241, 0.2045, 0.3863, 0.8386, 1.853, 3.54", \
-            "0.2014, 0.3551, 0.6906, 1.203, 2.214, 3.901", \
-            "0.255, 0.4625, 0.9308, 1.65, 2.703, 4.386" \
+            "0.05474, 0.1045, 0.2748, 0.7252, 1.738, 3.425", \
+            "0.08701, 0.1408, 0.3146, 0.7667, 1.779, 3.467", \
+            "0.1583, 0.2402, 0.4378, 0.8925, 1.906, 3.594", \
+            "0.3539, 0.5036, 0.8328, 1.389, 2.42, 4.105", \
+            "0.4687, 0.7733, 1.217, 1.946, 3.091, 4.794" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03995, 0.1021, 0.3344, 0.9538, 2.347, 4.67", \
-            "0.04791, 0.102, 0.3345, 0.9539, 2.347, 4.67", \
-            "0.0943, 0.149, 0.3392, 0.9538, 2.347, 4.67", \
-            "0.2039, 0.3092, 0.5339, 1.009, 2.347, 4.67", \
-            "0.3138, 0.4578, 0.7754, 1.266, 2.408, 4.67" \
+            "0.04126, 0.1033, 0.3357, 0.9551, 2.349, 4.671", \
+            "0.06439, 0.1197, 0.3476, 0.9665, 2.36, 4.682", \
+            "0.1558, 0.2076, 0.4054, 1.003, 2.394, 4.716", \
+            "0.5445, 0.5799, 0.7717, 1.276, 2.566, 4.858", \
+            "1.073, 1.095, 1.266, 1.77, 2.934, 5.107" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03829, 0.07101, 0.1858, 0.4893, 1.172, 2.311", \
-            "0.06578, 0.1007, 0.2167, 0.521, 1.204, 2.343", \
-            "0.1086, 0.175, 0.3114, 0.6162, 1.3, 2.439", \
-            "0.1788, 0.3132, 0.5941, 1.002, 1.684, 2.822", \
-            "0.2222, 0.4096, 0.813, 1.408, 2.202, 3.335" \
+            "0.04336, 0.07619, 0.1906, 0.4948, 1.178, 2.317", \
+            "0.0795, 0.1214, 0.2417, 0.5466, 1.23, 2.369", \
+            "0.1485, 0.2194, 0.3773, 0.6978, 1.384, 2.523", \
+            "0.3088, 0.4669, 0.7613, 1.219, 1.981, 3.138", \
+            "0.3317, 0.6916, 1.126, 1.756, 2.677, 3.921" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02462, 0.06505, 0.2159, 0.6173, 1.52, 3.025", \
-            "0.03557, 0.0667, 0.2163, 0.6175, 1.52, 3.025", \
-            "0.07792, 0.1165, 0.2292, 0.6175, 1.52, 3.025", \
-            "0.188, 0.2707, 0.4341, 0.7153, 1.523, 3.025", \
-            "0.2993, 0.4204, 0.6614, 1.008, 1.657, 3.031" \
+            "0.02689, 0.06688, 0.2177, 0.6191, 1.522, 3.027", \
+            "0.05561, 0.09185, 0.2359, 0.635, 1.538, 3.042", \
+            "0.1484, 0.1867, 0.3193, 0.6946, 1.586, 3.089", \
+            "0.5273, 0.5619, 0.7076, 1.057, 1.868, 3.311", \
+            "1.035, 1.063, 1.207, 1.579, 2.359, 3.717" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0515, 0.09516, 0.2581, 0.6934, 1.673, 3.306", \
-            "0.08385, 0.1278, 0.2907, 0.7261, 1.706, 3.339", \
-            "0.1357, 0.2009, 0.3731, 0.8087, 1.789, 3.422", \
-            "0.1734, 0.3272, 0.6329, 1.129, 2.111, 3.745", \
-            "0.09507, 0.351, 0.8273, 1.498, 2.537, 4.174" \
+            "0.05436, 0.09833, 0.2618, 0.6982, 1.678, 3.311", \
+            "0.09598, 0.1468, 0.3137, 0.7489, 1.729, 3.362", \
+            "0.167, 0.2516, 0.4564, 0.8998, 1.88, 3.513", \
+            "0.1606, 0.3732, 0.8053, 1.383, 2.404, 4.042", \
+            "0.009968, 0.3655, 1.092, 1.917, 3.077, 4.758" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04023, 0.1022, 0.3346, 0.9541, 2.348, 4.671", \
-            "0.04344, 0.1026, 0.335, 0.9542, 2.348, 4.671", \
-            "0.07571, 0.1319, 0.3394, 0.9542, 2.348, 4.671", \
-            "0.1985, 0.2829, 0.4909, 1.005, 2.348, 4.671", \
-            "0.346, 0.4646, 0.7159, 1.213, 2.415, 4.671" \
+            "0.04084, 0.1026, 0.3346, 0.9542, 2.348, 4.671", \
+            "0.05319, 0.1125, 0.3377, 0.9547, 2.349, 4.672", \
+            "0.1023, 0.1697, 0.3742, 0.9616, 2.35, 4.673", \
+            "0.2805, 0.4157, 0.6461, 1.114, 2.401, 4.686", \
+            "0.4635, 0.6771, 1.043, 1.433, 2.591, 4.771" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1037, 0.1365, 0.2502, 0.5505, 1.231, 2.362", \
-            "0.1377, 0.1706, 0.2846, 0.5861, 1.265, 2.396", \
-            "0.2212, 0.2565, 0.3717, 0.6736, 1.352, 2.484", \
-            "0.377, 0.4249, 0.5481, 0.8514, 1.531, 2.662", \
-            "0.4842, 0.5459, 0.6825, 0.9879, 1.668, 2.8" \
+            "0.1075, 0.1404, 0.2542, 0.5568, 1.236, 2.367", \
+            "0.1535, 0.187, 0.3015, 0.6035, 1.282, 2.413", \
+            "0.2506, 0.2882, 0.4045, 0.7072, 1.386, 2.517", \
+            "0.44, 0.4966, 0.6292, 0.9342, 1.614, 2.746", \
+            "0.5943, 0.6736, 0.8362, 1.152, 1.834, 2.966" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03043, 0.06833, 0.2163, 0.6174, 1.52, 3.026", \
-            "0.03052, 0.06839, 0.2167, 0.6176, 1.52, 3.026", \
-            "0.03516, 0.07162, 0.2174, 0.6176, 1.521, 3.025", \
-            "0.05585, 0.08909, 0.2237, 0.6194, 1.521, 3.026", \
-            "0.07689, 0.1104, 0.2355, 0.6211, 1.522, 3.027" \
+            "0.03046, 0.06838, 0.2163, 0.6175, 1.52, 3.026", \
+            "0.0318, 0.06936, 0.2167, 0.6175, 1.52, 3.025", \
+            "0.03906, 0.07475, 0.2185, 0.6179, 1.521, 3.025", \
+            "0.06826, 0.1028, 0.232, 0.6207, 1.522, 3.026", \
+            "0.1012, 0.1399, 0.263, 0.6304, 1.524, 3.027" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07117, 0.07117, 0.07117, 0.07117, 0.07117, 0.07117", \
-            "0.1063, 0.1063, 0.1063, 0.1063, 0.1063, 0.1063", \
-            "0.1663, 0.1663, 0.1663, 0.1663, 0.1663, 0.1663", \
-            "0.2846, 0.2846, 0.2846, 0.2846, 0.2846, 0.2846", \
-            "0.368, 0.368, 0.368, 0.368, 0.368, 0.368" \
+            "0.07504, 0.07504, 0.07504, 0.07504, 0.07504, 0.07504", \
+            "0.1089, 0.1089, 0.1089, 0.1089, 0.1089, 0.1089", \
+            "0.1686, 0.1686, 0.1686, 0.1686, 0.1686, 0.1686", \
+            "0.3166, 0.3166, 0.3166, 0.3166, 0.3166, 0.3166", \
+            "0.4368, 0.4368, 0.4368, 0.4368, 0.4368, 0.4368" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04309, 0.04309, 0.04309, 0.04309, 0.04309, 0.04309", \
-            "0.05753, 0.05753, 0.05753, 0.05753, 0.05753, 0.05753", \
-            "0.105, 0.105, 0.105, 0.105, 0.105, 0.105", \
-            "0.2508, 0.2508, 0.2508, 0.2508, 0.2508, 0.2508", \
-            "0.3999, 0.3999, 0.3999, 0.3999, 0.3999, 0.3999" \
+            "0.04452, 0.04452, 0.04452, 0.04452, 0.04452, 0.04452", \
+            "0.06152, 0.06152, 0.06152, 0.06152, 0.06152, 0.06152", \
+            "0.1068, 0.1068, 0.1068, 0.1068, 0.1068, 0.1068", \
+            "0.2795, 0.2795, 0.2795, 0.2795, 0.2795, 0.2795", \
+            "0.4752, 0.4752, 0.4752, 0.4752, 0.4752, 0.4752" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03858, 0.03858, 0.03858, 0.03858, 0.03858, 0.03858", \
-            "0.0434, 0.0434, 0.0434, 0.0434, 0.0434, 0.0434", \
-            "0.0382, 0.0382, 0.0382, 0.0382, 0.0382, 0.0382", \
-            "0.0498, 0.0498, 0.0498, 0.0498, 0.0498, 0.0498", \
-            "0.06597, 0.06597, 0.06597, 0.06597, 0.06597, 0.06597" \
+            "0.04056, 0.04056, 0.04056, 0.04056, 0.04056, 0.04056", \
+            "0.0415, 0.0415, 0.0415, 0.0415, 0.0415, 0.0415", \
+            "0.03809, 0.03809, 0.03809, 0.03809, 0.03809, 0.03809", \
+            "0.05209, 0.05209, 0.05209, 0.05209, 0.05209, 0.05209", \
+            "0.07742, 0.07742, 0.07742, 0.07742, 0.07742, 0.07742" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.039, 0.039, 0.039, 0.039, 0.039, 0.039", \
-            "0.09645, 0.09645, 0.09645, 0.09645, 0.09645, 0.09645", \
-            "0.2497, 0.2497, 0.2497, 0.2497, 0.2497, 0.2497", \
-            "0.897, 0.897, 0.897, 0.897, 0.897, 0.897", \
-            "1.761, 1.761, 1.761, 1.761, 1.761, 1.761" \
+            "0.03851, 0.03851, 0.03851, 0.03851, 0.03851, 0.03851", \
+            "0.08861, 0.08861, 0.08861, 0.08861, 0.08861, 0.08861", \
+            "0.2433, 0.2433, 0.2433, 0.2433, 0.2433, 0.2433", \
+            "0.9092, 0.9092, 0.9092, 0.9092, 0.9092, 0.9092", \
+            "1.819, 1.819, 1.819, 1.819, 1.819, 1.819" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01242, 0.01323, 0.01359, 0.01384, 0.0131, 0.01306", \
-            "0.01169, 0.01225, 0.01317, 0.01362, 0.01364, 0.0137", \
-            "0.01212, 0.01208, 0.01251, 0.01312, 0.01356, 0.0137", \
-            "0.01608, 0.01498, 0.01376, 0.01324, 0.01333, 0.01351", \
-            "0.02242, 0.02031, 0.01746, 0.01529, 0.01419, 0.01388" \
+            "0.01258, 0.01357, 0.01376, 0.01396, 0.01393, 0.01383", \
+            "0.01168, 0.01231, 0.01318, 0.01356, 0.01371, 0.01375", \
+            "0.01197, 0.01204, 0.01252, 0.01314, 0.01353, 0.0137", \
+            "0.02258, 0.01804, 0.01395, 0.01324, 0.01328, 0.01347", \
+            "0.04493, 0.03756, 0.02233, 0.01575, 0.01416, 0.01379" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.002708, -0.001929, -0.001589, -0.001466, -0.001433, -0.00142", \
-            "-0.00357, -0.002807, -0.001913, -0.001557, -0.001427, -0.001379", \
-            "-0.003224, -0.003162, -0.002524, -0.001882, -0.001565, -0.001437", \
-            "0.0009365, -0.0001457, -0.001345, -0.001728, -0.00162, -0.001493", \
-            "0.007474, 0.005511, 0.002593, 0.0004109, -0.0006246, -0.0009736" \
+            "-0.002499, -0.001715, -0.001467, -0.001407, -0.001456, -0.001448", \
+            "-0.003501, -0.002751, -0.001863, -0.001511, -0.001391, -0.001346", \
+            "-0.001677, -0.002796, -0.002486, -0.001883, -0.001568, -0.001439", \
+            "0.01269, 0.007436, 0.000401, -0.001518, -0.001613, -0.001508", \
+            "0.03153, 0.02508, 0.01108, 0.002044, -0.0003783, -0.000952" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02597, 0.02591, 0.02596, 0.02583, 0.02585, 0.02585", \
-            "0.02565, 0.02569, 0.02558, 0.02542, 0.02543, 0.02543", \
-            "0.02574, 0.02573, 0.02579, 0.02578, 0.02578, 0.02578", \
-            "0.02704, 0.02704, 0.02704, 0.02704, 0.02704, 0.02704", \
-            "0.02923, 0.02922, 0.02922, 0.02921, 0.02921, 0.02921" \
+            "0.02609, 0.02607, 0.02636, 0.02598, 0.02598, 0.02598", \
+            "0.02569, 0.02569, 0.02594, 0.02561, 0.02561, 0.02561", \
+            "0.02539, 0.0258, 0.02587, 0.02587, 0.02587, 0.02587", \
+            "0.02569, 0.02702, 0.02799, 0.02808, 0.02807, 0.02807", \
+            "0.03082, 0.03232, 0.03184, 0.03189, 0.03187, 0.03187" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01928, 0.01927, 0.0192, 0.01925, 0.01926, 0.01927", \
-            "0.01896, 0.01895, 0.01886, 0.01879, 0.01879, 0.0188", \
-            "0.01904, 0.01904, 0.01906, 0.01912, 0.01913, 0.01913", \
-            "0.02033, 0.02033, 0.02033, 0.02033, 0.02033, 0.02034", \
-            "0.02247, 0.02248, 0.02248, 0.02248, 0.02248, 0.02248" \
+            "0.01938, 0.01938, 0.01931, 0.01895, 0.01922, 0.01922", \
+            "0.01899, 0.01899, 0.01905, 0.01886, 0.01886, 0.01886", \
+            "0.01881, 0.01901, 0.01906, 0.01913, 0.01914, 0.01914", \
+            "0.01858, 0.01938, 0.02059, 0.02086, 0.02086, 0.02087", \
+            "0.02144, 0.02204, 0.02327, 0.02419, 0.02429, 0.02429" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.009128;
-      rise_capacitance : 0.009133;
-      rise_capacitance_range (0.005354, 0.01291);
-      fall_capacitance : 0.009123;
-      fall_capacitance_range (0.005332, 0.01291);
+      capacitance : 0.009116;
+      rise_capacitance : 0.00912;
+      rise_capacitance_range (0.005349, 0.01289);
+      fall_capacitance : 0.009111;
+      fall_capacitance_range (0.005326, 0.0129);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001628");
+          values ("-0.001629");
         }
         fall_power (scalar) {
-          values ("0.00164");
+          values ("0.001638");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0102;
-      rise_capacitance : 0.0102;
-      rise_capacitance_range (0.01013, 0.01028);
+      capacitance : 0.01019;
+      rise_capacitance : 0.01017;
+      rise_capacitance_range (0.0101, 0.01025);
       fall_capacitance : 0.0102;
-      fall_capacitance_range (0.01013, 0.01028);
+      fall_capacitance_range (0.01013, 0.01027);
     }
   }
 }

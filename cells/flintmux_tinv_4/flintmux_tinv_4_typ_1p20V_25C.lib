@@ -83,44 +83,44 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03434, 0.06584, 0.1749, 0.4608, 1.104, 2.175", \
-            "0.05692, 0.09183, 0.2013, 0.4881, 1.132, 2.203", \
-            "0.08733, 0.1503, 0.2868, 0.5732, 1.217, 2.289", \
-            "0.1408, 0.2523, 0.5092, 0.9157, 1.564, 2.634", \
-            "0.1787, 0.3272, 0.6717, 1.236, 2.034, 3.1" \
+            "0.03726, 0.06938, 0.1785, 0.4648, 1.108, 2.179", \
+            "0.06543, 0.1047, 0.2177, 0.5057, 1.149, 2.221", \
+            "0.1248, 0.1848, 0.3312, 0.6286, 1.273, 2.345", \
+            "0.2748, 0.4089, 0.6499, 1.07, 1.77, 2.848", \
+            "0.3473, 0.6258, 0.9698, 1.515, 2.365, 3.507" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0259, 0.06592, 0.2157, 0.6151, 1.514, 3.011", \
-            "0.04103, 0.07054, 0.2158, 0.6154, 1.514, 3.011", \
-            "0.07495, 0.1206, 0.2369, 0.6151, 1.514, 3.011", \
-            "0.1627, 0.2439, 0.431, 0.7437, 1.527, 3.011", \
-            "0.255, 0.3634, 0.6156, 1.025, 1.706, 3.038" \
+            "0.02796, 0.06773, 0.2175, 0.6169, 1.515, 3.013", \
+            "0.05454, 0.08899, 0.2307, 0.6285, 1.527, 3.024", \
+            "0.1459, 0.1777, 0.3035, 0.6721, 1.561, 3.057", \
+            "0.5356, 0.5522, 0.6653, 0.9976, 1.782, 3.217", \
+            "1.057, 1.068, 1.153, 1.483, 2.224, 3.544" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02594, 0.04596, 0.1157, 0.2988, 0.7113, 1.399", \
-            "0.04803, 0.07537, 0.146, 0.3296, 0.7425, 1.43", \
-            "0.07641, 0.1283, 0.236, 0.423, 0.836, 1.524", \
-            "0.12, 0.2197, 0.4362, 0.7616, 1.213, 1.899", \
-            "0.1433, 0.2803, 0.5829, 1.049, 1.681, 2.403" \
+            "0.03064, 0.05124, 0.1208, 0.3046, 0.7175, 1.405", \
+            "0.06038, 0.0915, 0.1702, 0.3559, 0.769, 1.457", \
+            "0.1147, 0.1695, 0.2884, 0.501, 0.9217, 1.611", \
+            "0.1885, 0.3609, 0.592, 0.942, 1.471, 2.207", \
+            "0.1385, 0.4867, 0.8781, 1.366, 2.058, 2.913" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01494, 0.03955, 0.1314, 0.3759, 0.9255, 1.841", \
-            "0.02915, 0.04707, 0.1315, 0.3763, 0.9255, 1.841", \
-            "0.06282, 0.09456, 0.1646, 0.3777, 0.9255, 1.841", \
-            "0.152, 0.2166, 0.35, 0.5522, 0.9739, 1.841", \
-            "0.2458, 0.3381, 0.5295, 0.8133, 1.218, 1.938" \
+            "0.01856, 0.04239, 0.1339, 0.3783, 0.928, 1.844", \
+            "0.04772, 0.07024, 0.1552, 0.395, 0.9434, 1.859", \
+            "0.1383, 0.1615, 0.2453, 0.466, 0.9962, 1.906", \
+            "0.5093, 0.5261, 0.6124, 0.8389, 1.323, 2.168", \
+            "1.005, 1.018, 1.093, 1.33, 1.825, 2.631" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03631, 0.06493, 0.1718, 0.4563, 1.098, 2.168", \
-            "0.06166, 0.0929, 0.1998, 0.485, 1.127, 2.196", \
-            "0.09019, 0.1445, 0.2733, 0.5592, 1.201, 2.27", \
-            "0.05546, 0.1892, 0.448, 0.8372, 1.495, 2.566", \
-            "-0.09814, 0.1221, 0.5326, 1.087, 1.875, 2.956" \
+            "0.03906, 0.06812, 0.1753, 0.4615, 1.103, 2.172", \
+            "0.07261, 0.1103, 0.2227, 0.5091, 1.151, 2.22", \
+            "0.09609, 0.1675, 0.3282, 0.6311, 1.274, 2.344", \
+            "0.01323, 0.1955, 0.5756, 1.042, 1.758, 2.844", \
+            "-0.5223, 0.02974, 0.6477, 1.402, 2.29, 3.456" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02609, 0.06599, 0.2158, 0.6152, 1.514, 3.012", \
-            "0.03306, 0.06851, 0.2162, 0.6155, 1.514, 3.012", \
-            "0.06432, 0.1038, 0.2309, 0.6154, 1.514, 3.012", \
-            "0.1727, 0.2385, 0.3898, 0.7128, 1.528, 3.012", \
-            "0.2985, 0.3928, 0.5877, 0.9396, 1.665, 3.041" \
+            "0.0271, 0.06659, 0.2159, 0.6153, 1.514, 3.012", \
+            "0.04099, 0.0793, 0.2208, 0.616, 1.514, 3.012", \
+            "0.08778, 0.1373, 0.2679, 0.6304, 1.517, 3.013", \
+            "0.231, 0.3407, 0.5445, 0.8213, 1.605, 3.044", \
+            "0.3739, 0.523, 0.8985, 1.178, 1.847, 3.186" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06762, 0.0879, 0.1572, 0.3402, 0.754, 1.441", \
-            "0.09988, 0.1203, 0.1898, 0.3728, 0.7849, 1.472", \
-            "0.1584, 0.1821, 0.2536, 0.4378, 0.8501, 1.537", \
-            "0.2579, 0.2925, 0.3728, 0.558, 0.9711, 1.658", \
-            "0.3241, 0.3695, 0.4629, 0.6524, 1.066, 1.754" \
+            "0.07139, 0.09173, 0.1611, 0.3448, 0.7595, 1.447", \
+            "0.1115, 0.1328, 0.2028, 0.3877, 0.8, 1.487", \
+            "0.1786, 0.2044, 0.2774, 0.4621, 0.8746, 1.562", \
+            "0.3124, 0.3552, 0.4469, 0.6359, 1.049, 1.737", \
+            "0.4034, 0.4653, 0.5867, 0.7956, 1.214, 1.903" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01899, 0.04203, 0.1318, 0.3759, 0.9255, 1.842", \
-            "0.01923, 0.04224, 0.1321, 0.376, 0.9256, 1.842", \
-            "0.02504, 0.04657, 0.1337, 0.3765, 0.9256, 1.842", \
-            "0.04191, 0.06238, 0.1407, 0.3777, 0.9266, 1.842", \
-            "0.0582, 0.07973, 0.1538, 0.3818, 0.9275, 1.843" \
+            "0.01908, 0.04209, 0.1318, 0.3759, 0.9255, 1.842", \
+            "0.02086, 0.0435, 0.1323, 0.3761, 0.9255, 1.842", \
+            "0.02825, 0.04951, 0.1348, 0.377, 0.9258, 1.842", \
+            "0.05318, 0.07588, 0.1524, 0.3815, 0.9271, 1.842", \
+            "0.08088, 0.1085, 0.1873, 0.4016, 0.9327, 1.844" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04742, 0.04742, 0.04742, 0.04742, 0.04742, 0.04742", \
-            "0.0787, 0.0787, 0.0787, 0.0787, 0.0787, 0.0787", \
-            "0.1216, 0.1216, 0.1216, 0.1216, 0.1216, 0.1216", \
-            "0.2045, 0.2045, 0.2045, 0.2045, 0.2045, 0.2045", \
-            "0.2611, 0.2611, 0.2611, 0.2611, 0.2611, 0.2611" \
+            "0.05042, 0.05042, 0.05042, 0.05042, 0.05042, 0.05042", \
+            "0.07829, 0.07829, 0.07829, 0.07829, 0.07829, 0.07829", \
+            "0.1283, 0.1283, 0.1283, 0.1283, 0.1283, 0.1283", \
+            "0.2403, 0.2403, 0.2403, 0.2403, 0.2403, 0.2403", \
+            "0.3309, 0.3309, 0.3309, 0.3309, 0.3309, 0.3309" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02648, 0.02648, 0.02648, 0.02648, 0.02648, 0.02648", \
-            "0.04445, 0.04445, 0.04445, 0.04445, 0.04445, 0.04445", \
-            "0.08371, 0.08371, 0.08371, 0.08371, 0.08371, 0.08371", \
-            "0.2021, 0.2021, 0.2021, 0.2021, 0.2021, 0.2021", \
-            "0.3246, 0.3246, 0.3246, 0.3246, 0.3246, 0.3246" \
+            "0.02868, 0.02868, 0.02868, 0.02868, 0.02868, 0.02868", \
+            "0.04449, 0.04449, 0.04449, 0.04449, 0.04449, 0.04449", \
+            "0.08906, 0.08906, 0.08906, 0.08906, 0.08906, 0.08906", \
+            "0.2397, 0.2397, 0.2397, 0.2397, 0.2397, 0.2397", \
+            "0.4174, 0.4174, 0.4174, 0.4174, 0.4174, 0.4174" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02672, 0.02672, 0.02672, 0.02672, 0.02672, 0.02672", \
-            "0.02758, 0.02758, 0.02758, 0.02758, 0.02758, 0.02758", \
-            "0.03635, 0.03635, 0.03635, 0.03635, 0.03635, 0.03635", \
-            "0.07938, 0.07938, 0.07938, 0.07938, 0.07938, 0.07938", \
-            "0.137, 0.137, 0.137, 0.137, 0.137, 0.137" \
+            "0.02766, 0.02766, 0.02766, 0.02766, 0.02766, 0.02766", \
+            "0.02705, 0.02705, 0.02705, 0.02705, 0.02705, 0.02705", \
+            "0.03696, 0.03696, 0.03696, 0.03696, 0.03696, 0.03696", \
+            "0.1041, 0.1041, 0.1041, 0.1041, 0.1041, 0.1041", \
+            "0.2693, 0.2693, 0.2693, 0.2693, 0.2693, 0.2693" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03033, 0.03033, 0.03033, 0.03033, 0.03033, 0.03033", \
-            "0.08229, 0.08229, 0.08229, 0.08229, 0.08229, 0.08229", \
-            "0.2449, 0.2449, 0.2449, 0.2449, 0.2449, 0.2449", \
-            "0.9052, 0.9052, 0.9052, 0.9052, 0.9052, 0.9052", \
-            "1.786, 1.786, 1.786, 1.786, 1.786, 1.786" \
+            "0.02905, 0.02905, 0.02905, 0.02905, 0.02905, 0.02905", \
+            "0.07733, 0.07733, 0.07733, 0.07733, 0.07733, 0.07733", \
+            "0.2405, 0.2405, 0.2405, 0.2405, 0.2405, 0.2405", \
+            "0.938, 0.938, 0.938, 0.938, 0.938, 0.938", \
+            "1.964, 1.964, 1.964, 1.964, 1.964, 1.964" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01542, 0.0166, 0.01734, 0.01732, 0.01669, 0.01756", \
-            "0.01498, 0.01538, 0.01646, 0.01711, 0.0176, 0.01771", \
-            "0.01683, 0.01631, 0.0161, 0.01665, 0.01721, 0.01749", \
-            "0.02756, 0.02516, 0.02182, 0.01927, 0.01808, 0.0178", \
-            "0.04335, 0.03946, 0.033, 0.02695, 0.02255, 0.02032" \
+            "0.01551, 0.01684, 0.01755, 0.0175, 0.01783, 0.018", \
+            "0.01496, 0.01541, 0.01648, 0.01714, 0.01747, 0.01761", \
+            "0.01892, 0.0166, 0.01616, 0.01663, 0.01717, 0.01747", \
+            "0.05009, 0.04177, 0.02541, 0.01968, 0.01807, 0.01771", \
+            "0.1009, 0.0906, 0.06061, 0.0314, 0.02312, 0.02032" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.004145, -0.002967, -0.002314, -0.002114, -0.002042, -0.002024", \
-            "-0.004903, -0.004209, -0.002994, -0.00236, -0.002124, -0.002039", \
-            "-0.003228, -0.003667, -0.003493, -0.002795, -0.002338, -0.002138", \
-            "0.007538, 0.005067, 0.001641, -0.0005766, -0.001447, -0.0017", \
-            "0.02339, 0.01951, 0.0127, 0.00661, 0.002645, 0.0007193" \
+            "-0.003983, -0.002776, -0.002218, -0.001974, -0.00204, -0.002023", \
+            "-0.00457, -0.004143, -0.002965, -0.00231, -0.002074, -0.001989", \
+            "0.002307, -0.001617, -0.003308, -0.00279, -0.00235, -0.002147", \
+            "0.03687, 0.02875, 0.011, 0.0007364, -0.001275, -0.001697", \
+            "0.08164, 0.0727, 0.04722, 0.01653, 0.004258, 0.001062" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03344, 0.03342, 0.03329, 0.03311, 0.03334, 0.03345", \
-            "0.03321, 0.03317, 0.03337, 0.03349, 0.0335, 0.03351", \
-            "0.0338, 0.0338, 0.03369, 0.03382, 0.03382, 0.03383", \
-            "0.03763, 0.03761, 0.03762, 0.03765, 0.03765, 0.03765", \
-            "0.04345, 0.04343, 0.04341, 0.0434, 0.0434, 0.0434" \
+            "0.03357, 0.03358, 0.03356, 0.03307, 0.03328, 0.03328", \
+            "0.03321, 0.03323, 0.03343, 0.03299, 0.03299, 0.03298", \
+            "0.03329, 0.03407, 0.03421, 0.03433, 0.03433, 0.03434", \
+            "0.03798, 0.0397, 0.04034, 0.04077, 0.04076, 0.04074", \
+            "0.04988, 0.05317, 0.052, 0.0509, 0.05087, 0.05084" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02449, 0.02449, 0.02451, 0.02457, 0.0246, 0.0246", \
-            "0.02424, 0.02423, 0.02414, 0.02424, 0.02426, 0.02426", \
-            "0.02483, 0.02483, 0.02484, 0.0249, 0.02489, 0.02489", \
-            "0.0286, 0.0286, 0.02861, 0.02862, 0.02862, 0.02862", \
-            "0.03432, 0.03434, 0.03435, 0.03436, 0.03436, 0.03436" \
+            "0.0246, 0.02459, 0.02456, 0.02423, 0.02406, 0.02406", \
+            "0.02424, 0.02425, 0.02429, 0.02421, 0.02422, 0.02422", \
+            "0.02424, 0.02472, 0.02498, 0.02502, 0.02502, 0.02502", \
+            "0.02679, 0.02765, 0.02956, 0.03069, 0.03077, 0.03077", \
+            "0.03548, 0.03614, 0.03759, 0.03949, 0.04016, 0.04019" \
           );
         }
       }
@@ -276,17 +276,17 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.009478;
-      rise_capacitance : 0.009484;
-      rise_capacitance_range (0.005414, 0.01355);
-      fall_capacitance : 0.009473;
-      fall_capacitance_range (0.005392, 0.01355);
+      capacitance : 0.009487;
+      rise_capacitance : 0.009509;
+      rise_capacitance_range (0.00541, 0.01361);
+      fall_capacitance : 0.009465;
+      fall_capacitance_range (0.005387, 0.01354);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.001937");
+          values ("-0.001938");
         }
         fall_power (scalar) {
-          values ("0.001947");
+          values ("0.001944");
         }
       }
     }
@@ -295,9 +295,9 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
       max_transition : 2.5074;
       capacitance : 0.01072;
       rise_capacitance : 0.01072;
-      rise_capacitance_range (0.01063, 0.0108);
+      rise_capacitance_range (0.01063, 0.01081);
       fall_capacitance : 0.01072;
-      fall_capacitance_range (0.01064, 0.0108);
+      fall_capacitance_range (0.01063, 0.0108);
     }
   }
 }

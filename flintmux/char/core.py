@@ -19,8 +19,14 @@ there is no per-cell code. For each cell:
 Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
 
 * time ns, capacitance pF, leakage pW, internal energy pJ (1 V x 1 pF), voltage V;
-* delay 50 % input to 50 % output; transition 20-80 %, slew_derate_from_library 1
-  (an input slew S is a linear 0-100 % ramp of S/0.6);
+* delay 50 % input pin to 50 % output; transition 20-80 %, slew_derate_from_library 1;
+* the switching input pin is driven by an active driver, the kit's convention ("buf_1
+  active driver setting for all input pins", sg13g2_stdcell ReleaseNotes): the output stage
+  of the kit's sg13g2_buf_1, scaled (device multipliers, see DRIVER_CELL) so that its 20-80 %
+  slew into a capacitor of the pin's rise/fall capacitance is the index slew S, its gate a
+  linear ramp of S/0.6 (0-100 %). The pin itself then shows the real waveform, the cell's
+  own Miller charge included. Setup/hold: data and clock pins each through a driver, the
+  offset measured between the pins' 50 % points;
 * table axes: input slew x output load, 5 x 5; loads scale with the drive factor
   (CellSpec attribute ``drive`` if present, else the name suffix ``_<n>``);
 * enable (Z -> value): output held at the opposite rail by 10 MOhm before the edge;
@@ -29,7 +35,8 @@ Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
   has fallen to 10 % of that (the driver has let go), the transition the time from
   90 % to 10 % of it. Neither depends on the load: measured once per slew and written
   across the load axis;
-* input capacitance: charge drawn from the input source over an edge / VDD
+* input capacitance (measured first: the drivers are calibrated into it): charge drawn
+  from an ideal input source (a linear ramp) over an edge / VDD
   (slew index 1, smallest load), max over the other inputs' states (range min..max);
 * internal energy: supply charge minus the charge delivered to the load (rising
   output), minus the static leakage over the window, times VDD;
@@ -87,8 +94,29 @@ SIM_OPTIONS = ""
 # TMAX_DIV 40 and 2 ps steps: delays within 0.3 %, transitions within 1.3 %, 4.6x faster
 # (TMAX_DIV 6 was 1.5x faster again but 7.7 % off on one enable transition).
 TMAX_DIV = 10.0
+# s, step limit of the capacitance transients (a 161 ps ramp, then ~1 ns for the charge to
+# settle): was min(ramp, 20 ps) / TMAX_DIV = 2 ps over the whole window
 TMAX_MIN = 1e-12
 TMAX_CAP = 30e-12
+CAP_TMAX = 10e-12
+
+# Active input driver (issue 15): the kit characterized sg13g2_stdcell "with 'buf_1' active
+# driver setting for all input pins" (its doc/ReleaseNotes.txt, Rev0.1.0). A switching input
+# pin is driven here by the output stage of the kit's sg13g2_buf_1 (its two devices, read from
+# the kit's schematic netlist at run time), scaled by a multiplier per device, its gate an
+# ideal ramp of the index slew (the stage before it switches as fast as this one). The
+# multipliers are calibrated per pin, edge and index slew so that the driver's 20-80 %
+# output slew into a plain capacitor equal to the pin's rise (fall) capacitance is the index
+# slew: the slew STA computes for a driver loaded by that pin, which is where STA reads our
+# table. The pin sees a real driver's waveform and its own Miller charge acting back on it,
+# which an ideal ramp ignores (reports/liberty_in_context.md: x16 inputs 6-7 % optimistic).
+# Static inputs, pin and output capacitances and leakage keep ideal sources.
+DRIVER_CELL = "sg13g2_buf_1"
+DRIVER_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DRIVERS = ("a", "b")     # a: the switching pin (data pin of setup/hold); b: the clock there
+R_ON = 1e-3              # ohm: a closed switch between a source or driver and a pin
+CAL_TOL = 0.002          # driver calibration: output slew within 0.2 % of the index slew
+CAL_ITER = 20
 
 _POWER = {"vdd", "vpwr", "vcc"}
 _GROUND = {"vss", "vgnd", "gnd"}
@@ -366,6 +394,46 @@ def _merge_parallel(keyed: list[tuple[str, str]]) -> list[tuple[str, str]]:
     return out
 
 
+def driver_stage(d: str, gate: str, out: str) -> list[str]:
+    """The output stage of the kit's DRIVER_CELL as instances XD<d>P / XD<d>N between `gate`
+    and `out`, on the drivers' supply vddd (device lines and sizes from the kit netlist)."""
+    from flintmux.layout.tech import kit_file
+    text = kit_file(DRIVER_SPICE).read_text()
+    m = re.search(rf"^\.subckt\s+{DRIVER_CELL}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise FlowError(f"{DRIVER_CELL} not found in {kit_file(DRIVER_SPICE)} (the characterization's input driver)")
+    ports = m.group(1).split()
+    outp = ports[0]                       # sg13g2_buf_1 X A VDD VSS: the output first
+    lines = []
+    for ln in m.group(2).strip().splitlines():
+        tok = ln.split()
+        if len(tok) < 6 or outp not in (tok[1], tok[3]):
+            continue
+        model = tok[5]
+        params = " ".join(t for t in tok[6:] if not t.lower().startswith("m="))
+        kind = "P" if "pmos" in model else "N"
+        rail = "vddd" if kind == "P" else "0"
+        lines.append(f"XD{d}{kind} {out} {gate} {rail} {rail} {model} {params}")
+    if sorted(x.split()[0][-1] for x in lines) != ["N", "P"]:
+        raise FlowError(f"{DRIVER_CELL} in {kit_file(DRIVER_SPICE)}: expected one nmos and one pmos on {outp}")
+    return lines
+
+
+def _secant(pts: list[tuple[float, float, float, float]], k: int, target: float) -> float:
+    """Next multiplier for the driver calibration: secant through the last two points of
+    (log m, log slew) (columns k, k+1), a slope of -0.9 while there is one point or the
+    secant is flat; a step of at most a factor 10."""
+    lt = math.log(target)
+    lm, ls = pts[-1][k], pts[-1][k + 1]
+    slope = -0.9
+    if len(pts) > 1:
+        lm0, ls0 = pts[-2][k], pts[-2][k + 1]
+        if lm != lm0 and (ls - ls0) / (lm - lm0) < -0.05:
+            slope = (ls - ls0) / (lm - lm0)
+    step = max(-math.log(10), min(math.log(10), (lt - ls) / slope))
+    return math.exp(lm + step)
+
+
 def subckt_ports(text: str, cell: str) -> list[str]:
     from flintmux.verify.funcsim import subckt_ports as sp
     return sp(text, cell)
@@ -392,6 +460,9 @@ class Characterizer:
         ngd = kit_ngspice()
         shutil.copyfile(ngd / ".spiceinit", workdir / ".spiceinit")
         self._check_ports()
+        self.drivers = DRIVERS if spec.sequential else DRIVERS[:1]
+        self.cal: dict = {}              # (pin, slew ns) -> (m_p, m_n, delay s) of the driver
+        self.cal_seen: dict = {}         # (c_rise, c_fall, slew) -> (m_p, m_n), calibrated
         self.deck = workdir / "char.cir"
         self.deck.write_text(self._deck(ngd))
         self.ntran = 0
@@ -425,10 +496,17 @@ class Characterizer:
                  ".include 'dut.spice'",
                  f".temp {c['temp']:g}",
                  f".option noacct {SIM_OPTIONS}".rstrip(),
-                 f"Vdd vdd 0 {self.vdd:g}"]
+                 f"Vdd vdd 0 {self.vdd:g}",
+                 # the drivers' own supply: their charge is not the cell's internal energy
+                 f"Vddd vddd 0 {self.vdd:g}"]
+        for d in self.drivers:
+            lines += [f"Vd{d} g_{d} 0 PULSE(0 0 1n 100p 100p 1n 10n)"] + driver_stage(d, f"g_{d}", f"drv_{d}")
         for p in s.inputs:
             pl = p.lower()
-            lines.append(f"V{pl} in_{pl} 0 PULSE(0 0 1n 100p 100p 1n 10n)")
+            # the ideal source reaches the pin through a switch; so does each driver
+            lines += [f"V{pl} src_{pl} 0 PULSE(0 0 1n 100p 100p 1n 10n)",
+                      f"Rs{pl} src_{pl} in_{pl} {R_ON:g}"]
+            lines += [f"Rd{d}{pl} drv_{d} in_{pl} {R_NONE:g}" for d in self.drivers]
         lines.append(f"X1 {' '.join(conn)} {s.name}")
         for o in s.outputs:
             ol = o.lower()
@@ -446,8 +524,109 @@ class Characterizer:
             return f"alter @v{name.lower()}[pulse] = [ {lv:g} {lv:g} {STATIC_FAR:g} 1e-10 1e-10 1e-9 2 ]"
         return f"alter @v{name.lower()}[pulse] = [ {lv:g} {lv:g} 1e-9 1e-10 1e-10 1e-9 1e-8 ]"
 
+    def _routing(self) -> list[str]:
+        """Every pin back on its ideal source, every driver off."""
+        cmds = []
+        for p in self.spec.inputs:
+            pl = p.lower()
+            cmds.append(f"alter rs{pl} = {R_ON:g}")
+            cmds += [f"alter rd{d}{pl} = {R_NONE:g}" for d in self.drivers]
+        return cmds
+
+    def _drive(self, d: str, pin: str, slew: float, v0: float, v1: float, td: float, ramp: float,
+               pw: float, per: float = 1.0) -> list[str]:
+        """`pin` from driver `d` (after _routing): its ideal source cut off, the driver joined,
+        sized for `slew` (ns) on this pin, its gate the inverted ramp v0 -> v1 (pin levels)."""
+        pl = pin.lower()
+        mp, mn, _ = self.cal[(pin, slew)]
+        vdd = self.vdd
+        return [f"alter rs{pl} = {R_NONE:g}", f"alter rd{d}{pl} = {R_ON:g}",
+                f"alter @n.xd{d}p.nsg13_lv_pmos[mult] = {mp:.6g}",
+                f"alter @n.xd{d}n.nsg13_lv_nmos[mult] = {mn:.6g}",
+                f"alter @vd{d}[pulse] = [ {vdd - v0:g} {vdd - v1:g} {td:.6g} {ramp:.6g} {ramp:.6g} "
+                f"{pw:.6g} {per:.6g} ]"]
+
+    def calibrate(self, caps: dict, slews) -> None:
+        """Driver multipliers (p, n) per input pin and slew: the driver stage alone into a
+        capacitor of the pin's mean rise (fall) capacitance, its gate ramp of the slew, makes a
+        20-80 % rising (falling) output slew within CAL_TOL of the slew. A small ngspice of
+        its own (two copies of the stage: one loaded for the rise, one for the fall)."""
+        vdd = self.vdd
+        ngd = kit_ngspice()
+        cal = self.workdir / "cal"
+        cal.mkdir(exist_ok=True)
+        shutil.copyfile(ngd / ".spiceinit", cal / ".spiceinit")
+        deck = cal / "cal.cir"
+        deck.write_text("\n".join(
+            [f"* flintmux.char driver calibration {self.spec.name} {self.corner}",
+             f".lib '{ngd / 'models/cornerMOSlv.lib'}' {self.c['lib']}", f".temp {self.c['temp']:g}",
+             f".option noacct {SIM_OPTIONS}".rstrip(), f"Vddd vddd 0 {vdd:g}",
+             "Vg g 0 PULSE(0 0 1n 100p 100p 1n 10n)"]
+            + driver_stage("r", "g", "out_r") + driver_stage("f", "g", "out_f")
+            + ["Cr out_r 0 1f", "Cf out_f 0 1f", ".end"]) + "\n")
+        ng = Ngspice(deck, cal, cal / "ngspice.log")
+        try:
+            for pin in self.spec.inputs:
+                rows = caps[pin]
+                cr = sum(r["c_rise"] for r in rows) / len(rows)
+                cf = sum(r["c_fall"] for r in rows) / len(rows)
+                for s in sorted(slews):
+                    self.cal[(pin, s)] = self._cal_one(ng, cr, cf, s, self._cal_guess(cr, cf, s))
+        finally:
+            ng.close()
+
+    def _cal_guess(self, cr: float, cf: float, slew: float) -> tuple[float, float]:
+        """Starting multipliers from a point already calibrated: the stage, its load and its
+        own capacitances scale together (m x k into C x k is the same circuit, k times the
+        currents), so m goes with C; across slews m goes with about 1/slew."""
+        if not self.cal_seen:
+            # typ, measured: m_p 16.3 / m_n 11.7 into 50 fF at 18.6 ps; only a start
+            return 0.33e15 * cr * 0.0186 / slew, 0.23e15 * cf * 0.0186 / slew
+        (c_r, c_f, s0), (mp, mn) = min(self.cal_seen.items(), key=lambda kv: abs(math.log(kv[0][2] / slew)))
+        return mp * cr / c_r * s0 / slew, mn * cf / c_f * s0 / slew
+
+    def _cal_one(self, ng, cr: float, cf: float, slew: float, m0) -> tuple[float, float, float]:
+        """Secant in (log m, log slew), rise (p) and fall (n) at once: the pull-up sets the
+        rising slew, the pull-down the falling one (each moves the other a little, through
+        the crowbar current while the gate ramps)."""
+        vdd, target = self.vdd, slew * 1e-9
+        ramp = target / 0.6
+        pts: list[tuple[float, float, float, float]] = []
+        mp, mn = m0
+        longer = 1.0                              # window factor, doubled while an edge is cut off
+        for _ in range(CAL_ITER):
+            w = (3 * ramp + 6 * target + 50e-12) * longer
+            t1, t2 = T0, T0 + w                   # gate falls (output rises), then rises
+            cmds = [f"alter cr = {cr:.6g}", f"alter cf = {cf:.6g}",
+                    f"alter @n.xdrp.nsg13_lv_pmos[mult] = {mp:.6g}", f"alter @n.xdrn.nsg13_lv_nmos[mult] = {mn:.6g}",
+                    f"alter @n.xdfp.nsg13_lv_pmos[mult] = {mp:.6g}", f"alter @n.xdfn.nsg13_lv_nmos[mult] = {mn:.6g}",
+                    f"alter @vg[pulse] = [ {vdd:g} 0 {t1:.6g} {ramp:.6g} {ramp:.6g} {w - ramp:.6g} 1 ]"]
+            tmax = max(TMAX_MIN, target / TMAX_DIV)
+            m = [f"meas tran sr TRIG v(out_r) VAL={0.2 * vdd:g} RISE=1 TARG v(out_r) VAL={0.8 * vdd:g} RISE=1",
+                 f"meas tran dr TRIG v(g) VAL={0.5 * vdd:g} FALL=1 TARG v(out_r) VAL={0.5 * vdd:g} RISE=1",
+                 f"meas tran df TRIG v(g) VAL={0.5 * vdd:g} TD={t2:.6g} RISE=1 "
+                 f"TARG v(out_f) VAL={0.5 * vdd:g} TD={t2:.6g} FALL=1",
+                 f"meas tran sf TRIG v(out_f) VAL={0.8 * vdd:g} TD={t2:.6g} FALL=1 "
+                 f"TARG v(out_f) VAL={0.2 * vdd:g} TD={t2:.6g} FALL=1"]
+            r = ng.meas(cmds + [f"tran {tmax:.4g} {t2 + w:.6g} 0 {tmax:.4g}"] + m + ["destroy all"])
+            if "sr" not in r or "sf" not in r:
+                if longer > 64:
+                    raise FlowError(f"{self.spec.name} {self.corner}: driver calibration at slew {slew} ns did "
+                                    f"not switch (see {ng.log.name})")
+                longer *= 2
+                continue
+            sr, sf = r["sr"], r["sf"]
+            if abs(sr / target - 1) <= CAL_TOL and abs(sf / target - 1) <= CAL_TOL:
+                self.cal_seen[(cr, cf, slew)] = (mp, mn)
+                # the stage's delay (gate 50 % to output 50 %, the slower edge) sizes the windows
+                return mp, mn, max(r.get("dr", 0.0), r.get("df", 0.0))
+            pts.append((math.log(mp), math.log(sr), math.log(mn), math.log(sf)))
+            mp, mn = _secant(pts, 0, target), _secant(pts, 2, target)
+        raise FlowError(f"{self.spec.name} {self.corner}: driver calibration at slew {slew} ns did not converge "
+                        f"(rise {sr * 1e9:.4g} ns, fall {sf * 1e9:.4g} ns; see {ng.log.name})")
+
     def _setup(self, vec: dict, load: float, pull: dict) -> list[str]:
-        cmds = [self._static(p, v) for p, v in vec.items()]
+        cmds = self._routing() + [self._static(p, v) for p, v in vec.items()]
         for o in self.spec.outputs:
             ol = o.lower()
             r, rail = pull.get(o, (R_NONE, 0))
@@ -476,16 +655,16 @@ class Characterizer:
             pull[arc.out] = (R_FORCE, 0.5)
         settle = est.get("settle", 300e-12)
         tedge = est.get("tedge", 20e-12)
+        tdrv = self.cal[(arc.pin, slew)][2]
         for attempt in range(MAX_RETRY):
-            w = ramp + settle
-            tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))   # ramps are exact (breakpoints)
+            w = ramp + tdrv + settle
+            tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))   # gate ramps are exact (breakpoints)
             v0, v1 = arc.start * vdd, (1 - arc.start) * vdd
             t1 = T0
             t2 = t1 + w                     # second edge (combinational only)
             tstop = t2 + w if two else t1 + w
-            cmds = self._setup(arc.side, load, pull)
-            cmds.append(f"alter @v{p}[pulse] = [ {v0:g} {v1:g} {t1:.6g} {ramp:.6g} {ramp:.6g} "
-                        f"{w - ramp:.6g} 1 ]")
+            cmds = self._setup({**arc.side, arc.pin: arc.start}, load, pull)
+            cmds += self._drive("a", arc.pin, slew, v0, v1, t1, ramp, w - ramp)
             dir1, dir2 = ("rise", "fall") if arc.start == 0 else ("fall", "rise")
             half, lo20, hi80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
             m = []
@@ -630,7 +809,7 @@ class Characterizer:
                               avg(f"ia{k}", "i(vdd)", ta, w),
                               avg(f"ib{k}", "i(vdd)", tb - 1e-12, w),
                               f"meas tran ii{k} FIND i(v{p}) AT={tb - 1e-12:.6g}"]
-                    r = self._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
+                    r = self._tran(ng, cmds, tstop, CAP_TMAX, m)
                     need = [f"{x}{k}" for x in ("qi", "q", "ia", "ib", "ii") for k in (1, 2)]
                     # settled: the input source no longer charges anything (< 1 % of the mean edge current)
                     if all(n in r for n in need) and all(
@@ -691,7 +870,7 @@ class Characterizer:
                     for k, ta, tb in ((1, t1, t2), (2, t2, tstop)):
                         m += [f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
                               f"meas tran io{k} FIND i(vm{o}) AT={tb - 1e-12:.6g}"]
-                    r = self._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
+                    r = self._tran(ng, cmds, tstop, CAP_TMAX, m)
                     if all(f"{x}{k}" in r for x in ("qo", "io") for k in (1, 2)) and all(
                             abs(r[f"io{k}"]) * ramp < 0.01 * abs(r[f"qo{k}"]) + 1e-18 for k in (1, 2)):
                         break
@@ -710,8 +889,10 @@ class Characterizer:
         arcs = plan_arcs(self.spec)
         ng = Ngspice(self.deck, self.workdir, self.workdir / "ngspice.log")
         try:
-            sweeps = [(a, self.sweep_arc(ng, a)) for a in arcs]
+            # the pin capacitances first: the drivers are calibrated into them
             caps = self.pin_caps(ng)
+            self.calibrate(caps, self.slews)
+            sweeps = [(a, self.sweep_arc(ng, a)) for a in arcs]
             leak = self.leakage(ng)
             ocaps = self.output_caps(ng)          # last: it turns the output pulls into ramps
         finally:
@@ -721,7 +902,14 @@ class Characterizer:
                     arcs=[dict(out=a.out, pin=a.pin, side=a.side, kind=a.kind, start=a.start,
                                lo=a.lo, hi=a.hi, tables=tb) for a, tb in sweeps],
                     caps=caps, out_caps=ocaps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
-                    ntran=self.ntran, seconds=time.monotonic() - t)
+                    driver=self.driver_record(), ntran=self.ntran, seconds=time.monotonic() - t)
+
+    def driver_record(self) -> dict:
+        """The calibrated drivers, for the raw json: {pin: {slew: [m_p, m_n, delay s]}}."""
+        out: dict = {}
+        for (pin, s), v in sorted(self.cal.items()):
+            out.setdefault(pin, {})[f"{s:g}"] = list(v)
+        return dict(cell=DRIVER_CELL, stage="output", per_pin=out)
 
 
 # --------------------------------------------------------------- sequential ---
@@ -792,7 +980,7 @@ class SeqCharacterizer:
     # -- one transient ---------------------------------------------------------
     def _sources(self, levels: dict, pulses: dict, far: bool = False) -> list[str]:
         """Static levels for every input, then PULSE overrides {pin: (v1, v2, td, tr, pw[, per])}."""
-        cmds = [self.ch._static(p, levels.get(p, 0), far) for p in self.spec.inputs]
+        cmds = self.ch._routing() + [self.ch._static(p, levels.get(p, 0), far) for p in self.spec.inputs]
         for p, (v1, v2, td, tr, pw, *per) in pulses.items():
             cmds.append(f"alter @v{p.lower()}[pulse] = [ {v1:g} {v2:g} {td:.6g} {tr:.6g} {tr:.6g} "
                         f"{pw:.6g} {per[0] if per else 1:.6g} ]")
@@ -810,12 +998,14 @@ class SeqCharacterizer:
         levels = {self.data["rise"]: 1 - a, self.data["fall"]: a} if len(self.data) == 2 else {}
         settle, tedge = est.get("settle", 400e-12), est.get("tedge", 20e-12)
         half = 0.5 * vdd
+        tdrv = self.ch.cal[(self.ck, slew)][2]
         for _ in range(MAX_RETRY):
-            w = ramp + settle
+            w = ramp + tdrv + settle
             tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))
             t1, t2 = T0 + w, T0 + 2 * w          # measured falling, rising clock edge
             tstop = T0 + 3 * w
-            cmds = self._loads(load) + self._sources(levels, {self.ck: (0, vdd, T0, ramp, w - ramp, 2 * w)})
+            cmds = self._loads(load) + self._sources(levels, {})
+            cmds += self.ch._drive("a", self.ck, slew, 0, vdd, T0, ramp, w - ramp, 2 * w)
             edges = [(1, t1, t2, "fall", str(a)), (2, t2, tstop, "rise", str(1 - a))]
             m = []
             for k, ta, tb, din, val in edges:
@@ -875,23 +1065,34 @@ class SeqCharacterizer:
         before = x if kind == "setup" else -x
         # clock: level before the preamble edge is the level after the measured edge
         c0 = vdd if edge == "rise" else 0.0
-        early = max(0.0, before) + rd
-        pw = early + 2 * rc + 400e-12                   # preamble output settles before the data edge
-        t50 = T0 + rc + pw + rc / 2                     # measured clock edge, 50 %
-        td = t50 + (-x if kind == "setup" else x) - rd / 2
+        # the drivers' delays (gate 50 % to pin 50 %, as calibrated into the pin capacitance)
+        # place the gate edges so that x is close to the offset at the pins; the offset at the
+        # pins itself is measured and returned with the result (self.at_pins)
+        tdc, tdd = self.ch.cal[(self.ck, cslew)][2], self.ch.cal[(pin, dslew)][2]
+        early = max(0.0, before) + rd + max(0.0, tdd - tdc)
+        pw = early + 2 * rc + tdc + 400e-12             # preamble output settles before the data edge
+        t50 = T0 + rc + pw + rc / 2                     # measured clock edge (gate), 50 %
+        td = t50 + tdc - tdd + (-x if kind == "setup" else x) - rd / 2
         late = max(0.0, -before) + rd
-        tstop = t50 + rc + late + 3 * (dref or 200e-12) + 300e-12
+        tstop = t50 + rc + late + tdc + tdd + 3 * (dref or 200e-12) + 300e-12
         tmax = CONSTRAINT_TMAX
         levels = {other: 1 - cap} if other else {}
-        cmds = self._loads(self.ch.loads[0]) + self._sources(levels, {
-            self.ck: (c0, vdd - c0, T0, rc, pw),
-            pin: ((1 - new) * vdd, new * vdd, td, rd, 1.0)})
+        cmds = self._loads(self.ch.loads[0]) + self._sources({**levels, self.ck: int(c0 > 0), pin: 1 - new}, {})
+        cmds += self.ch._drive("b", self.ck, cslew, c0, vdd - c0, T0, rc, pw)
+        cmds += self.ch._drive("a", pin, dslew, (1 - new) * vdd, new * vdd, td, rd, 1.0)
         odir = "RISE" if cap else "FALL"
+        ddir = "RISE" if new else "FALL"
         m = [f"meas tran d1 TRIG v(in_{c}) VAL={0.5 * vdd:g} TD={t50 - rc:.6g} {edge.upper()}=1 "
              f"TARG v(n_{o}) VAL={0.5 * vdd:g} TD={t50 - rc:.6g} {odir}=1",
-             f"meas tran s1 FIND v(n_{o}) AT={tstop - 1e-12:.6g}"]
+             f"meas tran s1 FIND v(n_{o}) AT={tstop - 1e-12:.6g}",
+             f"meas tran tc1 WHEN v(in_{c})={0.5 * vdd:g} TD={t50 - rc:.6g} {edge.upper()}=1",
+             f"meas tran tp1 WHEN v(in_{pin.lower()})={0.5 * vdd:g} {ddir}=1"]
         r = self.ch._tran(ng, cmds, tstop, tmax, m)
         ok_end = "s1" in r and abs(r["s1"] - cap * vdd) <= SETTLE_FRAC * vdd
+        if "tc1" not in r or "tp1" not in r:
+            raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {pin} ({dd}): a pin did not switch at "
+                            f"offset {x * 1e12:.1f} ps (see {self.ch.workdir / 'ngspice.log'})")
+        self.at_pins = r["tc1"] - r["tp1"] if kind == "setup" else r["tp1"] - r["tc1"]
         return r.get("d1"), ok_end
 
     def reference(self, ng, kind, edge, dd, cslew) -> float:
@@ -907,7 +1108,9 @@ class SeqCharacterizer:
         return d_ref
 
     def constraint(self, ng, kind, edge, dd, dslew, cslew, d_ref, guess=None, slope_key=None) -> float:
-        """Smallest passing offset x (s), to BISECT_RES (see the class docstring).
+        """Smallest passing offset x (s), to BISECT_RES (see the class docstring), as
+        (offset of the source edges, offset at the pins): the search runs on the first (the
+        neighbours' guesses are in it), the table takes the second.
 
         The search reads the delay of every trial, not only pass/fail: near the limit the
         log of the pushout, ln(d / d_ref - 1), is close to linear in x (flintmux_sermux_1,
@@ -922,9 +1125,12 @@ class SeqCharacterizer:
         pts: list[tuple[float, float]] = []   # (x, ln pushout) of captured trials
         res = BISECT_RES
 
+        pins: dict[float, float] = {}       # offset of the sources -> offset at the pins
+
         def trial(x):
             nonlocal lo, hi
             d, ok = self._try(ng, kind, edge, dd, x, dslew, cslew, d_ref)
+            pins[x] = self.at_pins
             if d is not None and ok:
                 p = d / d_ref - 1
                 if p > 1e-3:
@@ -951,7 +1157,7 @@ class SeqCharacterizer:
         for _ in range(40):
             trial(x)
             if lo is not None and hi is not None and hi - lo <= res:
-                return hi
+                return hi, pins[hi]
             if hi is not None and hi < -far:
                 raise FlowError(f"{self.spec.name} {self.ch.corner}: {kind} {self.data[edge]} ({dd}) at slews "
                                 f"{dslew}/{cslew} ns: passes even {far * 1e9:.3f} ns on the wrong side")
@@ -981,21 +1187,38 @@ class SeqCharacterizer:
 
     def sweep_constraints(self, ng) -> dict:
         """{'setup_rising': {'rise_constraint': 3x3 s, 'fall_constraint': ...}, ...} keyed by timing_type."""
-        out, first = {}, {}
+        out, first, prior = {}, {}, {}
         for edge in sorted(self.data):
             for kind in ("setup", "hold"):
                 tt = f"{kind}_{'rising' if edge == 'rise' else 'falling'}"
                 for dd in ("rise", "fall"):
                     tab = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+                    at_pins = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
                     refs = {cs: self.reference(ng, kind, edge, dd, cs) for cs in CONSTRAINT_SLEWS}
                     self._slopes = {}
+                    # the same kind and data edge at the other clock edge (the other latch), if
+                    # done: a serialiser's two latches are alike, and the tables are close to
+                    # a row term plus a column term, so its steps along each axis seed the
+                    # first row and column (which the neighbours alone guess worst: 6-10
+                    # trials a point against 3 inside the table)
+                    pt = prior.get((kind, dd))
                     for i, ds in enumerate(CONSTRAINT_SLEWS):
                         for j, cs in enumerate(CONSTRAINT_SLEWS):
-                            # the first point starts from the other data edge's table, if done
-                            guess = _predict(tab, i, j) if i or j else first.get(kind)
-                            tab[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, refs[cs], guess, j)
+                            if i or j:
+                                guess = _predict(tab, i, j)
+                                if pt is not None and j == 0:
+                                    guess += pt[i][0] - pt[i - 1][0]
+                                elif pt is not None and i == 0:      # the first row: its column steps
+                                    guess += pt[0][j] - pt[0][j - 1]
+                            elif pt is not None:
+                                guess = pt[0][0]
+                            else:                # the other data edge's table, if done
+                                guess = first.get(kind)
+                            tab[i][j], at_pins[i][j] = self.constraint(ng, kind, edge, dd, ds, cs, refs[cs],
+                                                                       guess, j)
                     first[kind] = tab[0][0]
-                    out.setdefault(tt, {})[f"{dd}_constraint"] = tab
+                    prior[(kind, dd)] = tab
+                    out.setdefault(tt, {})[f"{dd}_constraint"] = at_pins
         return out
 
     # -- pins, leakage ---------------------------------------------------------
@@ -1021,7 +1244,7 @@ class SeqCharacterizer:
                     for k, ta, tb in ((1, t1, t2), (2, t2, tstop)):
                         m += [f"meas tran qi{k} INTEG i(v{p}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
                               f"meas tran ii{k} FIND i(v{p}) AT={tb - 1e-12:.6g}"]
-                    r = self.ch._tran(ng, cmds, tstop, min(TMAX_CAP, max(TMAX_MIN, min(ramp, 20e-12) / TMAX_DIV)), m)
+                    r = self.ch._tran(ng, cmds, tstop, CAP_TMAX, m)
                     need = [f"{x}{k}" for x in ("qi", "ii") for k in (1, 2)]
                     if all(n in r for n in need) and all(
                             abs(r[f"ii{k}"]) * ramp < 0.01 * abs(r[f"qi{k}"]) + 1e-18 for k in (1, 2)):
@@ -1064,9 +1287,11 @@ class SeqCharacterizer:
         t = time.monotonic()
         ng = Ngspice(ch.deck, ch.workdir, ch.workdir / "ngspice.log")
         try:
+            # the pin capacitances first: the drivers are calibrated into them
+            caps = self.pin_caps(ng)
+            ch.calibrate(caps, ch.slews)
             clkq = self.sweep_clk_q(ng)
             cons = self.sweep_constraints(ng)
-            caps = self.pin_caps(ng)
             leak = self.leakage(ng)
         finally:
             ng.close()
@@ -1075,7 +1300,7 @@ class SeqCharacterizer:
                     sequential=dict(self.spec.sequential), clk_q=clkq, constraints=cons,
                     constraint_slews=list(CONSTRAINT_SLEWS), arcs=[],
                     caps=caps, leakage=[dict(state=v, pw=p * 1e12) for v, p in leak],
-                    ntran=ch.ntran, seconds=time.monotonic() - t)
+                    driver=ch.driver_record(), ntran=ch.ntran, seconds=time.monotonic() - t)
 
 
 # --------------------------------------------------------------- top level ----

@@ -91,9 +91,18 @@ compares the LEF alone).
     cells/<name>/            per cell: <name>.cdl (hand-written), <name>.v, later .lef, *.lib, datasheet.md
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
 
-Liberty is read by our own `views/libread.py` (and `views/liberty.py` for our tables): the
-maintained `liberty-parser` package has not been evaluated against our tests yet (issue 15
-stays open for it), so no second reader was added.
+Liberty is read by our own `views/libread.py` (and `views/liberty.py` for our tables).
+`liberty-parser` 0.0.29 (PyPI) was evaluated as its parser (issue 15) and not adopted. Put
+behind libread's interface by a 30-line adapter (a pytest plugin swapping `libread.parse`),
+it passed the 333 tests that read Liberty (test_liberty_conventions, test_sta_reading,
+test_verilog, test_datasheet, test_unmet, test_char_compare, test_views) and gave the same
+groups, attributes and strings for our library file. Why not: it parses 8x slower (the kit's
+1.7 MB `sg13g2_stdcell_typ_1p20V_25C.lib`: 2.26 s against 0.27 s; our library 0.38 s against
+0.04 s; those 216 tests 38 s against 29 s), and the kit's file is parsed in many processes
+of a CI run (datasheets, unmet goals, benches, crossviews); it would replace only the
+70-line tokenizer and grouping (the table, lookup and arc helpers stay ours); it brings
+`sympy` and `lark` into the pinned set; and it is GPL-3.0-or-later. It is therefore not in
+`requirements.txt`.
 
 ## Template (statement of work item 1)
 
@@ -250,11 +259,28 @@ a generator change, rerun `make views-liberty` and commit the `.lib` files with 
 characterization in the background at the beginning of the run (log
 `build/char/regen.log`), so its ngspice processes fill the cores the other,
 mostly single-process checks leave idle; the Liberty tests wait for it.
+**Input waveform (issue 15): an active driver, the kit's convention.** The kit characterized
+`sg13g2_stdcell` "with 'buf_1' active driver setting for all input pins" (its
+`doc/ReleaseNotes.txt`, Rev0.1.0). Ours: the switching input pin is driven by the output stage
+of the kit's `sg13g2_buf_1` (its two devices, read from the kit's schematic netlist at run
+time), scaled by a multiplier per device, its gate a linear ramp of S/0.6 (0-100 %). For each
+pin, edge and index slew S the multipliers are calibrated (a small ngspice of its own, within
+0.2 %) so that the stage's 20-80 % slew into a capacitor of the pin's rise/fall capacitance is
+S: the slew STA computes for a driver loaded by that pin, which is where STA reads our table.
+The pin then carries a real driver's waveform, the cell's own Miller charge acting back on
+it; an ideal ramp ignored that and left the x16 inputs 6-7 % optimistic behind a kit inv_1
+(`reports/liberty_in_context.md`, `python -m bench.in_context`: now within 3 %, all our cells
+-1.4 .. +5.2 %). Delays are measured from the pin's 50 %; setup/hold offsets between the
+data and clock pins' 50 % points, each pin through its own driver. Static inputs, pin and
+output capacitances and leakage keep ideal sources. The calibrated sizes are in
+`build/char/<cell>/<corner>.json` (`driver`); `tests/test_liberty.py` re-simulates them and
+drives its independent arc checks the same way.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
 (within 7.3 ps of a 5 ps-step run); the search predicts the limit from the
 measured clock-to-output pushout of each trial (its log is close to linear in
-the offset), ~6 transients a point. Datasheets are generated from the
+the offset), ~5 transients a point (the first row and column seeded from the
+other latch's table of the same kind and data edge). Datasheets are generated from the
 Verilog description, the hand CDL, the Liberty and the LEF: `python -m flintmux.views.datasheet`;
 each links a KLayout picture of the layout (kit layer colours) that `make` renders
 into `build/datasheets/` (`python -m flintmux.views.datasheet --pictures`; not committed).

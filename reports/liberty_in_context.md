@@ -8,47 +8,48 @@ Ours: Magic-extracted netlist against our Liberty; kit: schematic netlist agains
 Liberty (the same comparison for the kit's own library).
 
 Split of the error: `shape` = the same cell behind an ideal linear ramp of the same 20-80 %
-slew (what characterization applies) against the inverter-driven run; `table` = Liberty
-against that ramp run (the bilinear interpolation between table points).
+slew against the inverter-driven run; `table` = Liberty against that ramp run (ours: the
+characterization's active input driver against the ideal ramp, plus the bilinear
+interpolation between table points; the kit's: its characterizer against the ramp).
 
 | corner | cell | driver | arc | pin slew ps | load fF | simulated ps | ramp ps | Liberty ps | error % | shape % | table % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | flintmux_tinv_1 | inv_1 | cell_rise | 18.7 | 20 | 183.8 | 182.7 | 182.6 | -0.6 | -0.6 | -0.0 |
-| typ | flintmux_tinv_1 | inv_1 | cell_fall | 23.5 | 20 | 131.3 | 128.0 | 127.9 | -2.6 | -2.5 | -0.1 |
-| typ | flintmux_tinv_1 | inv_4 | cell_rise | 13.3 | 20 | 181.4 | 181.0 | 180.8 | -0.3 | -0.2 | -0.1 |
-| typ | flintmux_tinv_1 | inv_4 | cell_fall | 16.4 | 20 | 126.4 | 125.3 | 125.1 | -1.0 | -0.9 | -0.1 |
-| typ | flintmux_tinv_4 | inv_1 | cell_rise | 33.4 | 80 | 185.4 | 179.8 | 179.9 | -3.0 | -3.0 | +0.1 |
-| typ | flintmux_tinv_4 | inv_1 | cell_fall | 46.2 | 80 | 138.1 | 126.4 | 126.4 | -8.5 | -8.5 | -0.0 |
-| typ | flintmux_tinv_4 | inv_4 | cell_rise | 17.1 | 80 | 175.2 | 174.5 | 174.4 | -0.5 | -0.4 | -0.1 |
-| typ | flintmux_tinv_4 | inv_4 | cell_fall | 21.2 | 80 | 119.0 | 116.8 | 116.7 | -2.0 | -1.9 | -0.0 |
-| typ | flintmux_tinv_16 | inv_1 | cell_rise | 175.2 | 320 | 265.9 | 247.8 | 245.8 | -7.6 | -6.8 | -0.8 |
-| typ | flintmux_tinv_16 | inv_1 | cell_fall | 240.5 | 320 | 231.7 | 214.8 | 214.4 | -7.5 | -7.3 | -0.2 |
-| typ | flintmux_tinv_16 | inv_4 | cell_rise | 46.0 | 320 | 216.1 | 211.5 | 208.8 | -3.3 | -2.1 | -1.2 |
-| typ | flintmux_tinv_16 | inv_4 | cell_fall | 61.4 | 320 | 168.7 | 163.2 | 163.1 | -3.3 | -3.3 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.2 | 20 | 145.3 | 143.4 | 143.3 | -1.4 | -1.3 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_1 | cell_rise | 24.5 | 20 | 190.5 | 186.7 | 186.4 | -2.1 | -2.0 | -0.2 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.4 | 20 | 141.7 | 141.2 | 141.1 | -0.5 | -0.4 | -0.1 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 16.6 | 20 | 185.0 | 183.4 | 183.4 | -0.8 | -0.8 | -0.0 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 19.8 | 80 | 184.6 | 182.2 | 182.1 | -1.3 | -1.3 | -0.1 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 25.2 | 80 | 226.5 | 221.3 | 221.1 | -2.4 | -2.3 | -0.1 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 13.7 | 80 | 180.4 | 179.8 | 179.5 | -0.5 | -0.3 | -0.2 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 16.9 | 80 | 219.5 | 217.7 | 217.6 | -0.9 | -0.8 | -0.1 |
-| typ | flintmux_tbuf_16 | inv_1 | cell_fall | 67.9 | 320 | 238.5 | 224.3 | 221.3 | -7.2 | -6.0 | -1.3 |
-| typ | flintmux_tbuf_16 | inv_1 | cell_rise | 112.5 | 320 | 282.3 | 270.5 | 269.0 | -4.7 | -4.2 | -0.6 |
-| typ | flintmux_tbuf_16 | inv_4 | cell_fall | 22.0 | 320 | 208.2 | 205.0 | 201.7 | -3.2 | -1.6 | -1.6 |
-| typ | flintmux_tbuf_16 | inv_4 | cell_rise | 28.6 | 320 | 239.3 | 233.7 | 233.6 | -2.4 | -2.3 | -0.0 |
-| typ | flintmux_mux2ti_1 | inv_1 | cell_fall | 19.1 | 20 | 174.2 | 173.3 | 172.0 | -1.3 | -0.5 | -0.8 |
-| typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.4 | 20 | 160.1 | 159.5 | 159.3 | -0.5 | -0.4 | -0.1 |
-| typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.4 | 20 | 171.2 | 170.9 | 170.1 | -0.7 | -0.2 | -0.5 |
-| typ | flintmux_mux2ti_1 | inv_4 | cell_rise | 16.5 | 20 | 156.1 | 156.4 | 156.5 | +0.2 | +0.2 | +0.1 |
-| typ | flintmux_mux2tg_1 | inv_1 | cell_fall | 22.8 | 20 | 143.4 | 130.8 | 131.3 | -8.5 | -8.8 | +0.4 |
-| typ | flintmux_mux2tg_1 | inv_1 | cell_rise | 34.7 | 20 | 158.4 | 141.2 | 142.0 | -10.4 | -10.9 | +0.6 |
-| typ | flintmux_mux2tg_1 | inv_4 | cell_fall | 14.2 | 20 | 131.8 | 128.6 | 127.9 | -3.0 | -2.5 | -0.5 |
-| typ | flintmux_mux2tg_1 | inv_4 | cell_rise | 18.4 | 20 | 140.1 | 134.9 | 134.9 | -3.7 | -3.7 | +0.0 |
-| typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.1 | 80 | 287.0 | 286.1 | 284.7 | -0.8 | -0.3 | -0.5 |
-| typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.5 | 80 | 239.3 | 238.5 | 238.1 | -0.5 | -0.3 | -0.2 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.4 | 80 | 284.0 | 283.7 | 282.7 | -0.5 | -0.1 | -0.3 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.2 | 235.3 | 235.2 | +0.0 | +0.1 | -0.0 |
+| typ | flintmux_tinv_1 | inv_1 | cell_rise | 18.7 | 20 | 183.8 | 182.7 | 186.2 | +1.3 | -0.6 | +1.9 |
+| typ | flintmux_tinv_1 | inv_1 | cell_fall | 23.5 | 20 | 131.3 | 128.0 | 134.1 | +2.1 | -2.5 | +4.7 |
+| typ | flintmux_tinv_1 | inv_4 | cell_rise | 13.3 | 20 | 181.4 | 181.0 | 183.4 | +1.1 | -0.2 | +1.4 |
+| typ | flintmux_tinv_1 | inv_4 | cell_fall | 16.4 | 20 | 126.4 | 125.3 | 129.6 | +2.5 | -0.9 | +3.5 |
+| typ | flintmux_tinv_4 | inv_1 | cell_rise | 33.4 | 80 | 185.4 | 179.8 | 185.9 | +0.3 | -3.0 | +3.4 |
+| typ | flintmux_tinv_4 | inv_1 | cell_fall | 46.2 | 80 | 138.1 | 126.4 | 138.3 | +0.1 | -8.5 | +9.4 |
+| typ | flintmux_tinv_4 | inv_4 | cell_rise | 17.1 | 80 | 175.2 | 174.5 | 177.8 | +1.5 | -0.4 | +1.8 |
+| typ | flintmux_tinv_4 | inv_4 | cell_fall | 21.2 | 80 | 119.0 | 116.8 | 122.5 | +2.9 | -1.9 | +4.9 |
+| typ | flintmux_tinv_16 | inv_1 | cell_rise | 175.2 | 320 | 265.9 | 247.8 | 262.3 | -1.4 | -6.8 | +5.8 |
+| typ | flintmux_tinv_16 | inv_1 | cell_fall | 240.5 | 320 | 231.7 | 214.8 | 238.0 | +2.7 | -7.3 | +10.8 |
+| typ | flintmux_tinv_16 | inv_4 | cell_rise | 46.0 | 320 | 216.1 | 211.5 | 215.0 | -0.5 | -2.1 | +1.7 |
+| typ | flintmux_tinv_16 | inv_4 | cell_fall | 61.4 | 320 | 168.7 | 163.2 | 173.6 | +2.9 | -3.3 | +6.4 |
+| typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.2 | 20 | 145.3 | 143.4 | 146.1 | +0.5 | -1.3 | +1.8 |
+| typ | flintmux_tbuf_1 | inv_1 | cell_rise | 24.5 | 20 | 190.5 | 186.7 | 190.7 | +0.2 | -2.0 | +2.1 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.4 | 20 | 141.7 | 141.2 | 143.4 | +1.2 | -0.4 | +1.6 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 16.6 | 20 | 185.0 | 183.5 | 187.2 | +1.2 | -0.8 | +2.0 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 19.8 | 80 | 184.6 | 182.2 | 185.1 | +0.3 | -1.3 | +1.6 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 25.2 | 80 | 226.5 | 221.3 | 226.1 | -0.2 | -2.3 | +2.2 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 13.7 | 80 | 180.4 | 179.8 | 182.0 | +0.9 | -0.3 | +1.2 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 16.9 | 80 | 219.5 | 217.7 | 221.7 | +1.0 | -0.8 | +1.8 |
+| typ | flintmux_tbuf_16 | inv_1 | cell_fall | 51.7 | 320 | 222.5 | 209.3 | 220.8 | -0.8 | -5.9 | +5.5 |
+| typ | flintmux_tbuf_16 | inv_1 | cell_rise | 85.3 | 320 | 241.0 | 222.1 | 246.4 | +2.3 | -7.8 | +10.9 |
+| typ | flintmux_tbuf_16 | inv_4 | cell_fall | 19.7 | 320 | 201.6 | 199.4 | 203.7 | +1.0 | -1.1 | +2.2 |
+| typ | flintmux_tbuf_16 | inv_4 | cell_rise | 25.1 | 320 | 205.8 | 199.9 | 208.0 | +1.1 | -2.8 | +4.0 |
+| typ | flintmux_mux2ti_1 | inv_1 | cell_fall | 19.1 | 20 | 174.2 | 173.3 | 174.6 | +0.3 | -0.5 | +0.8 |
+| typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.4 | 20 | 160.1 | 159.5 | 163.9 | +2.3 | -0.4 | +2.8 |
+| typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.4 | 20 | 171.2 | 170.9 | 172.0 | +0.4 | -0.2 | +0.6 |
+| typ | flintmux_mux2ti_1 | inv_4 | cell_rise | 16.5 | 20 | 156.1 | 156.4 | 159.7 | +2.3 | +0.2 | +2.1 |
+| typ | flintmux_mux2tg_1 | inv_1 | cell_fall | 22.8 | 20 | 143.4 | 130.8 | 144.1 | +0.5 | -8.8 | +10.2 |
+| typ | flintmux_mux2tg_1 | inv_1 | cell_rise | 34.7 | 20 | 158.4 | 141.2 | 160.0 | +1.0 | -10.9 | +13.3 |
+| typ | flintmux_mux2tg_1 | inv_4 | cell_fall | 14.2 | 20 | 131.8 | 128.6 | 137.4 | +4.2 | -2.5 | +6.8 |
+| typ | flintmux_mux2tg_1 | inv_4 | cell_rise | 18.4 | 20 | 140.1 | 134.9 | 147.4 | +5.2 | -3.7 | +9.3 |
+| typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.1 | 80 | 287.0 | 286.1 | 287.4 | +0.2 | -0.3 | +0.5 |
+| typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.5 | 80 | 239.3 | 238.5 | 243.2 | +1.6 | -0.3 | +2.0 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.4 | 80 | 284.0 | 283.7 | 284.7 | +0.2 | -0.1 | +0.4 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.1 | 235.3 | 238.7 | +1.5 | +0.1 | +1.4 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_rise | 22.1 | 20 | 85.5 | 83.7 | 72.1 | -15.6 | -2.0 | -13.9 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_fall | 29.4 | 20 | 70.9 | 65.8 | 52.4 | -26.1 | -7.3 | -20.3 |
 | typ | sg13g2_einvn_2 | inv_4 | cell_rise | 14.5 | 20 | 81.7 | 81.5 | 69.8 | -14.5 | -0.3 | -14.3 |
@@ -62,7 +63,7 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | sg13g2_ebufn_8 | inv_4 | cell_fall | 14.8 | 320 | 241.9 | 241.2 | 248.7 | +2.8 | -0.3 | +3.1 |
 | typ | sg13g2_ebufn_8 | inv_4 | cell_rise | 18.3 | 320 | 298.7 | 296.6 | 299.8 | +0.4 | -0.7 | +1.1 |
 | typ | sg13g2_inv_16 | inv_1 | cell_rise | 122.1 | 320 | 131.6 | 115.2 | 126.2 | -4.1 | -12.4 | +9.5 |
-| typ | sg13g2_inv_16 | inv_1 | cell_fall | 191.9 | 320 | 147.3 | 134.8 | 144.0 | -2.2 | -8.5 | +6.8 |
+| typ | sg13g2_inv_16 | inv_1 | cell_fall | 191.8 | 320 | 147.3 | 134.8 | 144.0 | -2.2 | -8.5 | +6.8 |
 | typ | sg13g2_inv_16 | inv_4 | cell_rise | 32.0 | 320 | 82.5 | 76.3 | 84.8 | +2.8 | -7.4 | +11.1 |
 | typ | sg13g2_inv_16 | inv_4 | cell_fall | 43.4 | 320 | 81.4 | 70.0 | 80.6 | -1.0 | -14.0 | +15.2 |
 | typ | sg13g2_mux2_1 | inv_1 | cell_fall | 18.1 | 20 | 163.8 | 162.7 | 160.1 | -2.3 | -0.6 | -1.6 |
@@ -70,19 +71,20 @@ against that ramp run (the bilinear interpolation between table points).
 | typ | sg13g2_mux2_1 | inv_4 | cell_fall | 13.0 | 20 | 161.8 | 161.5 | 158.0 | -2.3 | -0.2 | -2.2 |
 | typ | sg13g2_mux2_1 | inv_4 | cell_rise | 16.1 | 20 | 135.7 | 134.4 | 135.6 | -0.1 | -1.0 | +0.9 |
 
-- ours: error -10.4 % .. +0.2 %
+- ours: error -1.4 % .. +5.2 %
 - kit: error -26.1 % .. +2.8 %
-- x16 cells: worst |error| 7.6 % (goal <= 5 %)
-- x16 cells, split: waveform shape -7.3 .. -1.6 %, table interpolation -1.6 .. -0.0 %
+- x16 cells: worst |error| 2.9 % (goal <= 5 %)
+- x16 cells, split: waveform shape -7.8 .. -1.1 %, table interpolation +1.7 .. +10.9 %
 
 Reading: an ideal ramp with the same 20-80 % slew is faster than the inverter's real
-waveform (slower tails, and the x16 input's own Miller charge bends it); the Liberty then
-adds the bilinear interpolation between slew points 0.0186 / 0.0966 / 0.3294 ns. A
-kit-inverter-shaped ramp taken from an inverter driving a plain capacitor recovers only
-about a third of the shape part (measured on tinv_16 before its resizing, behind inv_4 at
-64 ps: linear ramp 196.1 ps, inverter-shaped 198.1 ps, the real driven pin 202.5 ps, its
-waveform replayed as an ideal source 202.5 ps): the rest is the cell's own feedback on its driver, which only an active
-pre-driver in the characterization deck reproduces (the pin slew then has to be mapped to
-the index slews). The kit's own x8/x16 cells show the same pattern on this bench.
+waveform (slower tails, and the x16 input's own Miller charge bends it: the `shape`
+column). Our Liberty no longer assumes that ramp: since issue 15 the characterization
+drives each switching pin through an active driver, the kit's own convention (its
+ReleaseNotes: 'buf_1' active driver for all input pins): the output stage of
+sg13g2_buf_1, scaled so that its slew into the pin's capacitance is the index slew
+(flintmux.char, DRIVER_CELL). The table column therefore now carries the shape too
+(positive: the Liberty above the ideal-ramp run), and the error column is what is left.
+The kit's own x8/x16 cells show the ideal-ramp pattern on this bench with the kit's
+tables; the kit's Liberty comes from a commercial characterizer, ours from flintmux.char.
 
-Bench wall time: 171 s.
+Bench wall time: 197 s.

@@ -13,7 +13,7 @@ Delay cell, 2 inverters (long-channel inner stages), drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 11.75 / 11.06 |
+| A | input | 11.74 / 11.04 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -38,7 +38,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 302.3 / 424.1 | 87.6 / 105.3 | 521.3 / 657.2 |
+| A -> X | combinational | 312.1 / 431.3 | 88.4 / 106.3 | 532.5 / 665.8 |
 
 ## Power
 
@@ -50,7 +50,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dly2_1 | 10.89 | A -> X | 302.3 / 424.1 | 11.75 |
+| flintmux_dly2_1 | 10.89 | A -> X | 312.1 / 431.3 | 11.74 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

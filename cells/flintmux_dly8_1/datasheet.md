@@ -13,7 +13,7 @@ Delay cell, 8 inverters (short input stage, long-channel inner stages), drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 2.97 / 2.88 |
+| A | input | 2.97 / 2.87 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -38,7 +38,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 1037.6 / 1027.8 | 71.2 / 73.2 | 1671.4 / 1654.4 |
+| A -> X | combinational | 1047.0 / 1033.4 | 71.2 / 73.2 | 1682.9 / 1661.7 |
 
 ## Power
 
@@ -50,7 +50,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dly8_1 | 32.66 | A -> X | 1037.6 / 1027.8 | 2.97 |
+| flintmux_dly8_1 | 32.66 | A -> X | 1047.0 / 1033.4 | 2.97 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

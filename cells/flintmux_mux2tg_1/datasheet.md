@@ -20,8 +20,8 @@
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
 | A0 | input | 6.10 / 6.06 |
-| A1 | input | 6.35 / 6.31 |
-| S | input | 6.60 / 6.35 |
+| A1 | input | 6.34 / 6.30 |
+| S | input | 6.60 / 6.34 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 120.2 / 118.6 | 51.9 / 41.4 | 180.5 / 180.7 |
-| A1 -> X | combinational | 124.1 / 114.5 | 51.9 / 41.4 | 187.3 / 173.1 |
-| S -> X | combinational | 156.1 / 159.2 | 51.9 / 41.4 | 238.2 / 243.6 |
+| A0 -> X | combinational | 143.2 / 141.4 | 53.6 / 43.3 | 208.8 / 206.8 |
+| A1 -> X | combinational | 147.6 / 137.6 | 53.8 / 43.4 | 216.1 / 199.3 |
+| S -> X | combinational | 161.9 / 163.1 | 52.0 / 41.6 | 246.7 / 249.2 |
 
 ## Power
 
@@ -60,7 +60,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_1 | 18.14 | A0 -> X | 120.2 / 118.6 | 6.10 |
+| flintmux_mux2tg_1 | 18.14 | A0 -> X | 143.2 / 141.4 | 6.10 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -69,6 +69,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2tg_1 | 18.14 | 139.8 | 2537 | 0.93 |
+| flintmux_mux2tg_1 | 18.14 | 179.6 | 3258 | 1.19 |
 | sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |

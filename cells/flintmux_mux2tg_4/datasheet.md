@@ -19,9 +19,9 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 7.35 / 7.24 |
-| A1 | input | 7.32 / 7.21 |
-| S | input | 6.59 / 6.35 |
+| A0 | input | 7.35 / 7.23 |
+| A1 | input | 7.31 / 7.20 |
+| S | input | 6.60 / 6.34 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 117.7 / 124.1 | 25.5 / 25.1 | 176.4 / 186.5 |
-| A1 -> X | combinational | 121.4 / 118.7 | 25.5 / 25.1 | 182.9 / 176.8 |
-| S -> X | combinational | 154.5 / 164.8 | 25.5 / 25.1 | 235.1 / 249.2 |
+| A0 -> X | combinational | 146.1 / 152.8 | 29.5 / 28.2 | 210.4 / 217.9 |
+| A1 -> X | combinational | 150.2 / 147.5 | 29.5 / 28.2 | 217.3 / 208.3 |
+| S -> X | combinational | 160.9 / 169.0 | 25.7 / 25.3 | 244.2 / 255.1 |
 
 ## Power
 
@@ -60,7 +60,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_4 | 25.40 | A0 -> X | 117.7 / 124.1 | 7.35 |
+| flintmux_mux2tg_4 | 25.40 | A0 -> X | 146.1 / 152.8 | 7.35 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -69,6 +69,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2tg_4 | 25.40 | 163.7 | 4158 | 0.99 |
+| flintmux_mux2tg_4 | 25.40 | 217.1 | 5515 | 1.31 |
 | sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
 | sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |

@@ -19,9 +19,9 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.05 / 2.90 |
+| A0 | input | 3.04 / 2.90 |
 | A1 | input | 3.02 / 2.87 |
-| S | input | 6.37 / 6.14 |
+| S | input | 6.38 / 6.13 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 137.8 / 154.2 | 58.4 / 53.3 | 212.3 / 234.5 |
-| A1 -> X | combinational | 135.6 / 157.1 | 58.1 / 53.4 | 208.9 / 239.6 |
-| S -> X | combinational | 162.6 / 178.2 | 58.4 / 53.4 | 249.3 / 273.5 |
+| A0 -> X | combinational | 146.7 / 160.7 | 58.9 / 53.7 | 222.5 / 241.8 |
+| A1 -> X | combinational | 145.4 / 163.7 | 58.7 / 53.9 | 219.9 / 247.0 |
+| S -> X | combinational | 169.2 / 184.6 | 59.9 / 54.4 | 257.3 / 282.3 |
 
 ## Power
 
@@ -60,7 +60,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 14.52 | A0 -> X | 137.8 / 154.2 | 3.05 |
+| flintmux_mux2ti_1 | 14.52 | A0 -> X | 146.7 / 160.7 | 3.04 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -69,6 +69,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 14.52 | 162.9 | 2365 | 0.86 |
+| flintmux_mux2ti_1 | 14.52 | 177.6 | 2579 | 0.94 |
 | sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |

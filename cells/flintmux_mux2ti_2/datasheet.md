@@ -19,9 +19,9 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.05 / 2.90 |
+| A0 | input | 3.04 / 2.90 |
 | A1 | input | 3.02 / 2.87 |
-| S | input | 6.37 / 6.14 |
+| S | input | 6.38 / 6.13 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 145.4 / 172.6 | 45.5 / 49.2 | 225.1 / 261.2 |
-| A1 -> X | combinational | 143.2 / 175.6 | 45.1 / 49.3 | 221.7 / 266.2 |
-| S -> X | combinational | 168.9 / 195.5 | 45.5 / 49.3 | 260.2 / 298.0 |
+| A0 -> X | combinational | 154.8 / 179.4 | 46.1 / 49.6 | 235.6 / 268.5 |
+| A1 -> X | combinational | 153.3 / 182.4 | 45.9 / 49.7 | 233.0 / 273.6 |
+| S -> X | combinational | 175.6 / 201.9 | 47.0 / 50.0 | 268.3 / 306.8 |
 
 ## Power
 
@@ -60,7 +60,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_2 | 16.33 | A0 -> X | 145.4 / 172.6 | 3.05 |
+| flintmux_mux2ti_2 | 16.33 | A0 -> X | 154.8 / 179.4 | 3.04 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 20 fF = 10 fF x drive 2; typ, Liberty)
@@ -69,6 +69,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_2 | 16.33 | 192.3 | 3141 | 0.94 |
+| flintmux_mux2ti_2 | 16.33 | 208.1 | 3398 | 1.02 |
 | sg13g2_mux2_1 | 18.14 | 183.5 | 3330 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 175.0 | 3492 | 1.05 |

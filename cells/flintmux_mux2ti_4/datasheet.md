@@ -19,9 +19,9 @@
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A0 | input | 3.05 / 2.90 |
+| A0 | input | 3.04 / 2.89 |
 | A1 | input | 3.02 / 2.87 |
-| S | input | 6.37 / 6.14 |
+| S | input | 6.38 / 6.13 |
 | X | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 176.8 / 220.7 | 50.9 / 62.0 | 276.4 / 335.1 |
-| A1 -> X | combinational | 174.7 / 223.8 | 50.5 / 62.1 | 273.3 / 340.1 |
-| S -> X | combinational | 191.3 / 242.9 | 50.9 / 62.1 | 305.6 / 369.2 |
+| A0 -> X | combinational | 186.6 / 228.0 | 51.4 / 62.3 | 287.0 / 342.5 |
+| A1 -> X | combinational | 185.1 / 231.1 | 51.1 / 62.4 | 284.5 / 347.5 |
+| S -> X | combinational | 200.3 / 249.4 | 51.9 / 62.6 | 314.5 / 378.1 |
 
 ## Power
 
@@ -60,7 +60,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 19.96 | A0 -> X | 176.8 / 220.7 | 3.05 |
+| flintmux_mux2ti_4 | 19.96 | A0 -> X | 186.6 / 228.0 | 3.04 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -69,6 +69,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 19.96 | 251.1 | 5012 | 1.19 |
+| flintmux_mux2ti_4 | 19.96 | 267.5 | 5339 | 1.27 |
 | sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
 | sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |

@@ -13,9 +13,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 5.89 / 5.70 |
-| D1 | input | 5.89 / 5.69 |
-| CK | input | 26.07 / 24.92 |
+| D0 | input | 5.88 / 5.69 |
+| D1 | input | 5.88 / 5.69 |
+| CK | input | 26.04 / 24.88 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -40,15 +40,15 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 232.5 / 231.0 | 48.8 / 44.0 | 363.8 / 359.3 |
-| CK -> Y | falling_edge | 232.0 / 239.1 | 47.0 / 44.8 | 360.9 / 372.2 |
+| CK -> Y | rising_edge | 240.3 / 239.0 | 48.9 / 44.0 | 373.7 / 369.3 |
+| CK -> Y | falling_edge | 237.4 / 244.5 | 47.0 / 44.8 | 367.5 / 378.9 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 122.5 / 82.0 | 198.9 / 135.9 |
-| D0 vs CK | hold_rising | -59.7 / -14.1 | -90.5 / -15.2 |
-| D1 vs CK | setup_falling | 86.2 / 92.7 | 139.5 / 153.1 |
-| D1 vs CK | hold_falling | -13.9 / -50.3 | -14.5 / -77.4 |
+| D0 vs CK | setup_rising | 124.2 / 80.4 | 201.2 / 135.1 |
+| D0 vs CK | hold_rising | -62.6 / -12.6 | -92.8 / -14.6 |
+| D1 vs CK | setup_falling | 88.0 / 93.9 | 142.2 / 154.8 |
+| D1 vs CK | hold_falling | -15.7 / -52.7 | -17.3 / -79.4 |
 
 ## Power
 
@@ -65,6 +65,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_1 | 146.97 | CK -> Y | 232.5 / 231.0 | 26.07 |
+| flintmux_sermux_1 | 146.97 | CK -> Y | 240.3 / 239.0 | 26.04 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |

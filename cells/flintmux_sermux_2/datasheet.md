@@ -13,9 +13,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 5.89 / 5.70 |
-| D1 | input | 5.89 / 5.69 |
-| CK | input | 26.07 / 24.92 |
+| D0 | input | 5.88 / 5.69 |
+| D1 | input | 5.88 / 5.69 |
+| CK | input | 26.04 / 24.88 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -40,15 +40,15 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 242.1 / 241.1 | 49.4 / 46.4 | 379.3 / 374.8 |
-| CK -> Y | falling_edge | 241.4 / 249.2 | 47.9 / 47.7 | 376.3 / 387.9 |
+| CK -> Y | rising_edge | 249.9 / 249.0 | 49.5 / 46.4 | 389.3 / 384.8 |
+| CK -> Y | falling_edge | 246.8 / 254.6 | 47.9 / 47.7 | 382.9 / 394.5 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 126.0 / 80.5 | 202.9 / 134.3 |
-| D0 vs CK | hold_rising | -60.2 / -11.8 | -89.5 / -10.1 |
-| D1 vs CK | setup_falling | 87.3 / 94.6 | 141.5 / 155.2 |
-| D1 vs CK | hold_falling | -11.4 / -49.0 | -10.9 / -75.7 |
+| D0 vs CK | setup_rising | 127.6 / 79.3 | 205.0 / 131.9 |
+| D0 vs CK | hold_rising | -62.5 / -9.2 | -92.1 / -9.5 |
+| D1 vs CK | setup_falling | 89.1 / 95.9 | 144.3 / 158.2 |
+| D1 vs CK | hold_falling | -13.3 / -51.5 | -14.4 / -78.1 |
 
 ## Power
 
@@ -65,6 +65,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_2 | 152.41 | CK -> Y | 242.1 / 241.1 | 26.07 |
+| flintmux_sermux_2 | 152.41 | CK -> Y | 249.9 / 249.0 | 26.04 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |

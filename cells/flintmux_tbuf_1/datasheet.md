@@ -15,8 +15,8 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 4.04 / 3.85 |
-| TE_B | input | 6.31 / 6.04 |
+| A | input | 4.05 / 3.85 |
+| TE_B | input | 6.32 / 6.04 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 132.7 / 113.5 | 106.4 / 68.6 | 200.5 / 172.5 |
-| TE_B -> Y | three_state_enable | 105.2 / 106.6 | 107.1 / 68.8 | 155.5 / 163.3 |
-| TE_B -> Y | three_state_disable | 50.8 / 24.2 | 27.9 / 48.5 | 73.2 / 35.7 |
+| A -> Y | combinational | 138.7 / 118.1 | 106.7 / 69.3 | 208.1 / 178.2 |
+| TE_B -> Y | three_state_enable | 113.8 / 111.8 | 110.8 / 69.0 | 164.0 / 169.8 |
+| TE_B -> Y | three_state_disable | 53.5 / 24.2 | 30.4 / 42.8 | 77.1 / 36.0 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | A -> Y | 132.7 / 113.5 | 4.04 |
+| flintmux_tbuf_1 | 16.33 | A -> Y | 138.7 / 118.1 | 4.05 |
 | sg13g2_ebufn_2 | 18.14 | A -> Z | 91.7 / 84.4 | 2.62 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | 141.6 | 2313 | 1.01 |
+| flintmux_tbuf_1 | 16.33 | 150.5 | 2457 | 1.07 |
 | sg13g2_ebufn_2 | 18.14 | 126.3 | 2291 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 135.2 | 3679 | 1.61 |
 | sg13g2_ebufn_8 | 45.36 | 126.6 | 5741 | 2.51 |

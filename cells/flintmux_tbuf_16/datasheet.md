@@ -15,8 +15,8 @@ Tri-state buffer, low-active enable TE_B, drive 16.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 17.11 / 16.47 |
-| TE_B | input | 18.26 / 17.43 |
+| A | input | 17.09 / 16.45 |
+| TE_B | input | 18.28 / 17.41 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 96.6 / 111.8 | 24.3 / 27.9 | 146.5 / 167.7 |
-| TE_B -> Y | three_state_enable | 133.5 / 119.1 | 25.9 / 29.9 | 202.7 / 179.2 |
-| TE_B -> Y | three_state_disable | 49.2 / 87.4 | 28.7 / 34.4 | 66.3 / 123.8 |
+| A -> Y | combinational | 109.2 / 120.2 | 27.5 / 30.3 | 160.9 / 177.0 |
+| TE_B -> Y | three_state_enable | 137.0 / 125.7 | 25.9 / 30.9 | 207.4 / 186.2 |
+| TE_B -> Y | three_state_disable | 56.0 / 91.3 | 35.2 / 35.3 | 74.3 / 129.5 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 38.10 | A -> Y | 96.6 / 111.8 | 17.11 |
+| flintmux_tbuf_16 | 38.10 | A -> Y | 109.2 / 120.2 | 17.09 |
 | sg13g2_ebufn_8 | 45.36 | A -> Z | 82.8 / 87.7 | 5.77 |
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 38.10 | 177.5 | 6762 | 0.75 |
+| flintmux_tbuf_16 | 38.10 | 200.1 | 7624 | 0.84 |
 | sg13g2_ebufn_2 | 18.14 | 503.6 | 9137 | 1.01 |
 | sg13g2_ebufn_4 | 27.22 | 333.4 | 9073 | 1.00 |
 | sg13g2_ebufn_8 | 45.36 | 230.5 | 10455 | 1.15 |

@@ -15,8 +15,8 @@ Tri-state buffer, low-active enable TE_B, drive 4.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 4.58 / 4.37 |
-| TE_B | input | 10.72 / 10.20 |
+| A | input | 4.57 / 4.36 |
+| TE_B | input | 10.72 / 10.19 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 101.2 / 106.8 | 45.2 / 35.7 | 149.3 / 156.2 |
-| TE_B -> Y | three_state_enable | 60.6 / 91.7 | 46.5 / 33.5 | 86.1 / 135.1 |
-| TE_B -> Y | three_state_disable | 60.6 / 27.2 | 33.7 / 51.6 | 86.2 / 41.1 |
+| A -> Y | combinational | 108.4 / 111.9 | 46.8 / 37.2 | 158.5 / 162.3 |
+| TE_B -> Y | three_state_enable | 67.3 / 98.6 | 50.1 / 33.9 | 93.3 / 143.8 |
+| TE_B -> Y | three_state_disable | 62.5 / 27.8 | 35.3 / 49.2 | 89.7 / 41.6 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 23.59 | A -> Y | 101.2 / 106.8 | 4.58 |
+| flintmux_tbuf_4 | 23.59 | A -> Y | 108.4 / 111.9 | 4.57 |
 | sg13g2_ebufn_4 | 27.22 | A -> Z | 91.8 / 95.2 | 2.96 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 23.59 | 173.1 | 4083 | 1.09 |
+| flintmux_tbuf_4 | 23.59 | 184.2 | 4346 | 1.16 |
 | sg13g2_ebufn_2 | 18.14 | 206.1 | 3739 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 176.5 | 4805 | 1.29 |
 | sg13g2_ebufn_8 | 45.36 | 147.4 | 6684 | 1.79 |

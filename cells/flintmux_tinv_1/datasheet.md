@@ -15,8 +15,8 @@ Tri-state inverter, low-active enable TE_B, drive 1.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 3.00 / 2.92 |
-| TE_B | input | 5.81 / 5.57 |
+| A | input | 3.00 / 2.91 |
+| TE_B | input | 5.82 / 5.56 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 120.5 / 89.5 | 122.9 / 79.2 | 181.0 / 136.5 |
-| TE_B -> Y | three_state_enable | 115.6 / 114.7 | 122.8 / 78.2 | 172.0 / 177.2 |
-| TE_B -> Y | three_state_disable | 51.3 / 24.1 | 27.6 / 48.7 | 73.8 / 34.6 |
+| A -> Y | combinational | 128.5 / 100.2 | 131.0 / 90.4 | 189.7 / 148.5 |
+| TE_B -> Y | three_state_enable | 124.3 / 120.2 | 126.4 / 78.6 | 180.7 / 184.2 |
+| TE_B -> Y | three_state_disable | 53.4 / 23.6 | 29.6 / 42.3 | 77.7 / 35.1 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 10.89 | A -> Y | 120.5 / 89.5 | 3.00 |
+| flintmux_tinv_1 | 10.89 | A -> Y | 128.5 / 100.2 | 3.00 |
 | sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 10.89 | 122.5 | 1333 | 1.14 |
+| flintmux_tinv_1 | 10.89 | 139.6 | 1520 | 1.30 |
 | sg13g2_einvn_2 | 16.33 | 71.5 | 1168 | 1.00 |
 | sg13g2_einvn_4 | 23.59 | 54.8 | 1293 | 1.11 |
 | sg13g2_einvn_8 | 39.92 | 46.5 | 1854 | 1.59 |

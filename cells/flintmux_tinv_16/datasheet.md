@@ -15,8 +15,8 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 50.84 / 48.05 |
-| TE_B | input | 23.06 / 22.14 |
+| A | input | 50.78 / 48.00 |
+| TE_B | input | 23.07 / 22.10 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 51.5 / 52.0 | 32.2 / 26.0 | 74.0 / 76.7 |
-| TE_B -> Y | three_state_enable | 31.3 / 72.5 | 22.4 / 55.7 | 42.6 / 104.0 |
-| TE_B -> Y | three_state_disable | 46.5 / 7.8 | 26.8 / 40.6 | 65.8 / 12.8 |
+| A -> Y | combinational | 55.9 / 57.6 | 34.9 / 27.8 | 79.3 / 82.8 |
+| TE_B -> Y | three_state_enable | 35.6 / 75.8 | 29.4 / 57.4 | 46.8 / 108.9 |
+| TE_B -> Y | three_state_disable | 47.6 / 7.0 | 28.2 / 37.0 | 66.5 / 10.1 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 56.25 | A -> Y | 51.5 / 52.0 | 50.84 |
+| flintmux_tinv_16 | 56.25 | A -> Y | 55.9 / 57.6 | 50.78 |
 | sg13g2_einvn_8 | 39.92 | A -> Z | 23.8 / 16.3 | 15.75 |
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 56.25 | 131.8 | 7412 | 1.17 |
+| flintmux_tinv_16 | 56.25 | 144.9 | 8151 | 1.29 |
 | sg13g2_einvn_2 | 16.33 | 466.3 | 7614 | 1.21 |
 | sg13g2_einvn_4 | 23.59 | 267.5 | 6310 | 1.00 |
 | sg13g2_einvn_8 | 39.92 | 163.5 | 6526 | 1.03 |
