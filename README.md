@@ -272,7 +272,14 @@ it; an ideal ramp ignored that and left the x16 inputs 6-7 % optimistic behind a
 (`reports/liberty_in_context.md`, `python -m bench.in_context`: now within 3 %, all our cells
 -1.4 .. +5.2 %). Delays are measured from the pin's 50 %; setup/hold offsets between the
 data and clock pins' 50 % points, each pin through its own driver. Static inputs, pin and
-output capacitances and leakage keep ideal sources. The calibrated sizes are in
+output capacitances and leakage keep ideal sources. What the convention assumes: the net
+is the pin alone (the driver is sized for the slew into this pin's capacitance), so at the
+slow end of the axis the driver is weak and the cell's Miller charge holds its input near
+the threshold: typ delays against the ideal-ramp tables +2 % (median, 18.6 ps) .. +34 %
+(2.51 ns), transitions +12 % median at 2.51 ns. A slow slew from a driver with a larger
+fanout has less of that; a fixed buf_1 with a slower gate ramp (how the kit's characterizer
+may read "buf_1 active driver") would too, but cannot reach the fast end into an x16 pin.
+The calibrated sizes are in
 `build/char/<cell>/<corner>.json` (`driver`); `tests/test_liberty.py` re-simulates them and
 drives its independent arc checks the same way.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
