@@ -123,3 +123,20 @@ Next cuts, in order of yield (not done here):
 Cost model from these: ~60 worker-s per combinational cell, ~600-1000 per clocked cell (3
 corners). A 35-cell library with 6 clocked cells: ~1800 + ~6000 worker-s, ~65 min of two
 cores for characterization alone; the clocked cells are what must get cheaper (see "Next cuts").
+
+## Issue 15 follow-up (citime): the active input driver and what it costs
+
+The characterization now drives the switching pin through the kit buf_1's output stage (README,
+"Input waveform"). Measured alone on cores 6,7: the whole library 1280 s wall, 2534 worker-s
+(serialisers 230-321 s a job, 64 % of it). Against the ideal-ramp code of a8a31ca: see
+reports/ci_time.md (same machine, same way). Cuts made with it, each compared with
+`python -m flintmux.char.compare` before the library was regenerated: capacitance
+transients at 10 ps steps (capacitances within 0.36 %), setup/hold searched in pin offsets and
+seeded from the other latch's table (tables within 1.5 ps; ~360 trials a serialiser corner).
+Regenerating everything after a merge:
+
+    taskset -c 6,7 .venv/bin/python -m flintmux.char --commit   # every cell, 3 corners (~21 min on 2 cores)
+    make views                                                   # datasheets from the new Liberty
+    .venv/bin/python -m bench.peer_table                         # reports/peer_table.md
+    .venv/bin/python -m bench.in_context                         # reports/liberty_in_context.md
+    .venv/bin/python -m flintmux.verify.unmet --measure          # then update the rows it names
