@@ -200,7 +200,13 @@ def t7(*, name: str, sz: dict = T7, order: str = T7_ORDER):
     return _compose(name, [st for k in keys for st in sec[k]()], quiet=("CK",))
 
 
-VARIANTS = {"cinv": cinv, "t6": t6, "t7": t7}
+def tg(*, name: str):
+    """t6 hand-placed (flintmux/layout/generators/sermux_tg.py; flintmux_sermux_tg.cdl)."""
+    from flintmux.layout.generators.sermux_tg import sermux_tg
+    return sermux_tg(name=name)
+
+
+VARIANTS = {"cinv": cinv, "t6": t6, "t7": t7, "tg": tg}
 
 
 def draw_extract(variant: str, probe: bool) -> tuple[Path, int]:

@@ -164,11 +164,15 @@ def _levels(y: dict, d: _Cell) -> dict:
     probe = RowCell("probe", 1)
     nc = probe.cont_column(0, y["n0"] + cc, y["n1"] - cc, "low")
     pc = probe.cont_column(0, y["p0"] + cc, min(y["p1"] - cc, y["strap0"] - R["Cnt.f"]), "high")
-    t = {"tn": snap((nc[0] + nc[1]) / 2), "tp2": snap((pc[0] + pc[1]) / 2),
+    t = {"tn": snap((nc[0] + nc[1]) / 2),
          "ta": snap(y["ya"] - d.pad_off), "tb": snap(y["yb"] + d.pad_off)}
-    t["tp1"] = snap(t["tp2"] - pitch)
-    if t["tp1"] - d.land_h / 2 < y["yb"] - d.pin / 2 + d.pad_h + R["M1.b"] - 1e-9:
-        raise ValueError("tp1 landing too close to the tb pads; widen the PMOS strip")
+    # tp1 as low and tp2 as high as their landings go (under the tb pads' clearance, under the
+    # VDD rail's), so the CK trunk on tp2 keeps away from the nets on tp1
+    t["tp1"] = _up(max(y["yb"] - d.pin / 2 + d.pad_h + R["M1.b"] + d.land_h / 2,
+                       t["tb"] + d.m2h + R["M2.b"] + d.m2h))
+    t["tp2"] = snap(d.m1hi - d.land_h / 2)
+    if t["tp2"] - t["tp1"] < pitch - 1e-9 or t["tp1"] - d.land_h / 2 > pc[1] - d.land_h:
+        raise ValueError("no room for two Metal2 levels over the PMOS strip; widen it")
     return t
 
 
@@ -363,6 +367,7 @@ def route(d: _Cell) -> None:
     # yn: NMOS contacts on tn, PMOS contacts on tp1, both to ob's gate bar
     d.via("yn", x["M.yn"], tn)
     d.via("yn", x["M.yn"], tp1)
+    d.vbar(x["M.yn"], tp1, tp2)                 # the landing up to the PMOS contacts' metal
     yb_ = d.pad(x["O.g"], "b")
     d.vbar(x["O.g"], tn, tp1)
     d.via("yn", x["O.g"], tn)
