@@ -38,6 +38,10 @@ from flintmux.layout.template import row as _row
 PLAN = {"wn": 0.64, "wp": 0.90}
 KEEP = {"wn": 0.30, "wp": 0.30}
 OUT = {"wn": 0.74, "wp": 1.12}
+OB = {"wn": 0.82, "wp": 1.12}     # yn -> yb: the stronger NMOS evens Y's rise and fall (DCD)
+# the always-on TG as wide as its gate pads allow (gn's on track A, gp's on track B): CKD, driven
+# through a series device, carries the same gates as CKB (DDJ, D0/D1 mismatch)
+CKD = {"wn": 0.71, "wp": 1.19}
 
 
 def _up(v: float) -> float:
@@ -176,6 +180,19 @@ def _levels(y: dict, d: _Cell) -> dict:
     return t
 
 
+def _tgon_strips(y: dict, w: dict) -> dict:
+    """Strips of the always-on TG: each half has one gate pad (gn on track A, gp on B) on its own
+    column, so a strip may reach that pad's poly-contact clearance (Cnt.e, Gat.d) and the NWell edge."""
+    n1_max = min(y["ya"] - R["Cnt.a"] / 2 - R["Cnt.e"], y["ya"] - POLY_PAD / 2 - R["Gat.d"],
+                 _row().nwell_bottom - R["NW.d"])
+    p0_min = max(y["yb"] + R["Cnt.a"] / 2 + R["Cnt.e"], y["yb"] + POLY_PAD / 2 + R["Gat.d"],
+                 _row().nwell_bottom + R["NW.c"])
+    out = dict(y, n1=snap(y["n0"] + w["wn"]), p0=snap(y["p1"] - w["wp"]))
+    if out["n1"] > n1_max + 1e-9 or out["p0"] < p0_min - 1e-9:
+        raise ValueError(f"ckd wn={w['wn']} wp={w['wp']}: max {n1_max - y['n0']:.3f} / {y['p1'] - p0_min:.3f}")
+    return out
+
+
 def place(name: str):
     x0 = _columns(_steps())
     span = max(x0.values()) + 2 * END_EXT
@@ -186,8 +203,10 @@ def place(name: str):
     y = B.plan(PLAN["wn"], PLAN["wp"])
     yk = B.narrow(y, KEEP["wn"], KEEP["wp"])
     yo = B.widen(y, OUT["wn"], OUT["wp"])
+    yob = B.widen(y, OB["wn"], OB["wp"])
+    ytg = _tgon_strips(y, CKD)
     d = _Cell(c, y)
-    d.x, d.yk, d.yo = x, yk, yo
+    d.x, d.yk, d.yo, d.yob = x, yk, yo, yob
     d.t = _levels(y, d)
     e = END_EXT
 
@@ -198,14 +217,15 @@ def place(name: str):
     activ(x["L0.R"] - e, x["L0.l0a"], yk)
     activ(x["L0.l0a"] - e, x["L0.l0b"] + e, y)
     activ(x["C.ckl0"] - e, x["C.R2"] + e, y)
-    activ(x["D.ck"] - e, x["D.ckd"] + e, y)
+    activ(x["D.ck"] - e, x["D.ckd"] + e, ytg)
     activ(x["M.lb0x"] - e, x["M.lb1x"] + e, y)
-    activ(x["O.R"] - e, x["O.yb"] + e, yo)
+    activ(x["O.R"] - e, x["O.yb"] + e, yob)
     activ(x["Q.R1"] - e, x["Q.R2"] + e, yo)
     activ(x["K.R"] - e, x["K.ckl1"] + e, y)
     activ(x["L1.l1b"] - e, x["L1.l1a"] + e, y)
     activ(x["L1.l1a"], x["L1.R"] + e, yk)
-    c.pmos_implant(yo["p0"])
+    c.pmos_implant(min(yo["p0"], yob["p0"], ytg["p0"]))
+    d.ytg = ytg
     return c, d
 
 
@@ -240,14 +260,14 @@ def _gates(d: _Cell) -> None:
         full(x[g], y, strap=True)
     strap(x["C.g1"], x["C.g3"])
     poly(x["D.gn"], y["n0"] - gc, y["ya"])          # always-on TG: NMOS gate to VDD ...
-    poly(x["D.gp"], y["yb"], y["p1"] + gc)          # ... PMOS gate to VSS
+    poly(x["D.gp"], y["yb"], y["p1"] + gc)          # ... PMOS gate to VSS (its own column each)
     for g in ("M.f1", "M.f2", "M.f3", "M.f4"):
         full(x[g], y, strap=True)
     strap(x["M.f1"], x["M.f2"])
     strap(x["M.f3"], x["M.f4"])
     split(x["M.g1"], y)
     split(x["M.g2"], y)
-    full(x["O.g"], yo)
+    full(x["O.g"], d.yob)
     full(x["Q.g1"], yo, strap=True)
     full(x["Q.g2"], yo, strap=True)
     strap(x["Q.g1"], x["Q.g2"])
@@ -257,13 +277,13 @@ def _gates(d: _Cell) -> None:
 # ------------------------------------------------------------------ route ----
 def _contacts(d: _Cell):
     """Contact columns: (name, strips, kind) with kind rail / join / split."""
-    x, y, yk, yo = d.x, d.y, d.yk, d.yo
+    x, y, yk, yo, yob = d.x, d.y, d.yk, d.yo, d.yob
     cols = [("L0.R", yk, "rail"), ("L0.l0a", y, "join"), ("L0.Rm", y, "rail"), ("L0.l0b", y, "join"),
             ("C.ckl0", y, "join"), ("C.R1", y, "rail"), ("C.ckb", y, "join"), ("C.R2", y, "rail"),
-            ("D.ck", y, "join"), ("D.ckd", y, "join"),
+            ("D.ck", d.ytg, "join"), ("D.ckd", d.ytg, "join"),
             ("M.lb0x", y, "join"), ("M.R0", y, "rail"), ("M.lb0", y, "join"), ("M.yn", y, "split"),
             ("M.lb1", y, "join"), ("M.R1", y, "rail"), ("M.lb1x", y, "join"),
-            ("O.R", yo, "rail"), ("O.yb", yo, "join"),
+            ("O.R", yob, "rail"), ("O.yb", yob, "join"),
             ("Q.R1", yo, "rail"), ("Q.Y", yo, "join"), ("Q.R2", yo, "rail"),
             ("K.R", y, "rail"), ("K.ckl1", y, "join"),
             ("L1.l1b", y, "join"), ("L1.Rm", y, "rail"), ("L1.l1a", y, "join"), ("L1.R", yk, "rail")]
