@@ -6,7 +6,7 @@
 .SUBCKT flintmux_sermux_tg CK D0 D1 Y VDD VSS
 *.PININFO CK:I D0:I D1:I Y:O VDD:B VSS:B
 Mckb_n CKB CK VSS VSS sg13_lv_nmos w=1.28u l=0.13u ng=2 m=1
-Mckb_p CKB CK VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2 m=1
+Mckb_p CKB CK VDD VDD sg13_lv_pmos w=1.28u l=0.13u ng=2 m=1
 Mckd_n1 CKD VDD CK VSS sg13_lv_nmos w=0.71u l=0.13u ng=1 m=1
 Mckd_p1 CKD VSS CK VDD sg13_lv_pmos w=1.19u l=0.13u ng=1 m=1
 Mckl0_n ckl0 CK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
@@ -45,7 +45,7 @@ Mtg0_n1 yn CKD lb0 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 Mtg0_p1 yn CKB lb0 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 Mtg1_n1 yn CKB lb1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 Mtg1_p1 yn CKD lb1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
-Mob_n yb yn VSS VSS sg13_lv_nmos w=0.82u l=0.13u ng=1 m=1
+Mob_n yb yn VSS VSS sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
 Mob_p yb yn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 Modrv_n Y yb VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
 Modrv_p Y yb VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1

@@ -38,10 +38,12 @@ from flintmux.layout.template import row as _row
 PLAN = {"wn": 0.64, "wp": 0.90}
 KEEP = {"wn": 0.30, "wp": 0.30}
 OUT = {"wn": 0.74, "wp": 1.12}
-OB = {"wn": 0.82, "wp": 1.12}     # yn -> yb: the stronger NMOS evens Y's rise and fall (DCD)
+OB = {"wn": 0.78, "wp": 1.12}     # yn -> yb: the stronger NMOS evens Y's rise and fall (DCD)
 # the always-on TG as wide as its gate pads allow (gn's on track A, gp's on track B): CKD, driven
 # through a series device, carries the same gates as CKB (DDJ, D0/D1 mismatch)
 CKD = {"wn": 0.71, "wp": 1.19}
+CKB = {"wn": 0.64, "wp": 0.64}    # per finger (two): narrow P, CKB rise matched to CKD's (mismatch)
+NF = 2                            # odrv fingers (drive 1: 2, drive 2: 3)
 
 
 def _up(v: float) -> float:
@@ -144,7 +146,7 @@ def _steps():
         ("M.yn", cg), ("M.g2", cg), ("M.lb1", cg), ("M.f3", cg), ("M.R1", cg), ("M.f4", cg), ("M.lb1x", cg),
         # ob, odrv
         ("O.R", gap), ("O.g", cg), ("O.yb", cg),
-        ("Q.R1", gap), ("Q.g1", cg), ("Q.Y", cg), ("Q.g2", cg), ("Q.R2", cg),
+        ("Q.c0", gap), *[(n, cg) for i in range(1, NF + 1) for n in (f"Q.g{i}", f"Q.c{i}")],
         # ckl1
         ("K.R", gap), ("K.g", cg), ("K.ckl1", cg),
         # latch 1 (mirror of latch 0)
@@ -178,6 +180,11 @@ def _levels(y: dict, d: _Cell) -> dict:
     if t["tp2"] - t["tp1"] < pitch - 1e-9 or t["tp1"] - d.land_h / 2 > pc[1] - d.land_h:
         raise ValueError("no room for two Metal2 levels over the PMOS strip; widen it")
     return t
+
+
+def _narrower(a: dict, b: dict) -> dict:
+    """Strips of a column shared by two islands: the contacts fit both."""
+    return dict(a, n1=min(a["n1"], b["n1"]), p0=max(a["p0"], b["p0"]))
 
 
 def _tgon_strips(y: dict, w: dict) -> dict:
@@ -216,16 +223,19 @@ def place(name: str):
     # latch 0: keeper strips narrow up to l0a, the input stage on the cell plan
     activ(x["L0.R"] - e, x["L0.l0a"], yk)
     activ(x["L0.l0a"] - e, x["L0.l0b"] + e, y)
-    activ(x["C.ckl0"] - e, x["C.R2"] + e, y)
+    ycb = _tgon_strips(y, CKB)        # ckb: pads on track A (pin, trunk bar) and B (latch-0 CK)
+    ycb = dict(ycb, p0=max(ycb["p0"], snap(y["p1"] - CKB["wp"])))
+    activ(x["C.ckl0"] - e, x["C.R1"] + e, y)
+    activ(x["C.R1"] - e, x["C.R2"] + e, ycb)
     activ(x["D.ck"] - e, x["D.ckd"] + e, ytg)
     activ(x["M.lb0x"] - e, x["M.lb1x"] + e, y)
     activ(x["O.R"] - e, x["O.yb"] + e, yob)
-    activ(x["Q.R1"] - e, x["Q.R2"] + e, yo)
+    activ(x["Q.c0"] - e, x[f"Q.c{NF}"] + e, yo)
     activ(x["K.R"] - e, x["K.ckl1"] + e, y)
     activ(x["L1.l1b"] - e, x["L1.l1a"] + e, y)
     activ(x["L1.l1a"], x["L1.R"] + e, yk)
-    c.pmos_implant(min(yo["p0"], yob["p0"], ytg["p0"]))
-    d.ytg = ytg
+    c.pmos_implant(min(yo["p0"], yob["p0"], ytg["p0"], ycb["p0"]))
+    d.ytg, d.ycb = ytg, ycb
     return c, d
 
 
@@ -256,8 +266,9 @@ def _gates(d: _Cell) -> None:
         full(x[f"{side}.d1"], y, strap=True)
         full(x[f"{side}.d2"], y, strap=True)
         strap(x[f"{side}.d1"], x[f"{side}.d2"])
-    for g in ("C.g1", "C.g2", "C.g3"):
-        full(x[g], y, strap=True)
+    full(x["C.g1"], y, strap=True)
+    for g in ("C.g2", "C.g3"):
+        full(x[g], d.ycb, strap=True)
     strap(x["C.g1"], x["C.g3"])
     poly(x["D.gn"], y["n0"] - gc, y["ya"])          # always-on TG: NMOS gate to VDD ...
     poly(x["D.gp"], y["yb"], y["p1"] + gc)          # ... PMOS gate to VSS (its own column each)
@@ -268,9 +279,9 @@ def _gates(d: _Cell) -> None:
     split(x["M.g1"], y)
     split(x["M.g2"], y)
     full(x["O.g"], d.yob)
-    full(x["Q.g1"], yo, strap=True)
-    full(x["Q.g2"], yo, strap=True)
-    strap(x["Q.g1"], x["Q.g2"])
+    for i in range(1, NF + 1):
+        full(x[f"Q.g{i}"], yo, strap=True)
+    strap(x["Q.g1"], x[f"Q.g{NF}"])
     full(x["K.g"], y)
 
 
@@ -279,12 +290,13 @@ def _contacts(d: _Cell):
     """Contact columns: (name, strips, kind) with kind rail / join / split."""
     x, y, yk, yo, yob = d.x, d.y, d.yk, d.yo, d.yob
     cols = [("L0.R", yk, "rail"), ("L0.l0a", y, "join"), ("L0.Rm", y, "rail"), ("L0.l0b", y, "join"),
-            ("C.ckl0", y, "join"), ("C.R1", y, "rail"), ("C.ckb", y, "join"), ("C.R2", y, "rail"),
+            ("C.ckl0", y, "join"), ("C.R1", _narrower(y, d.ycb), "rail"), ("C.ckb", d.ycb, "join"),
+            ("C.R2", d.ycb, "rail"),
             ("D.ck", d.ytg, "join"), ("D.ckd", d.ytg, "join"),
             ("M.lb0x", y, "join"), ("M.R0", y, "rail"), ("M.lb0", y, "join"), ("M.yn", y, "split"),
             ("M.lb1", y, "join"), ("M.R1", y, "rail"), ("M.lb1x", y, "join"),
             ("O.R", yob, "rail"), ("O.yb", yob, "join"),
-            ("Q.R1", yo, "rail"), ("Q.Y", yo, "join"), ("Q.R2", yo, "rail"),
+            *[(f"Q.c{i}", yo, "join" if i % 2 else "rail") for i in range(NF + 1)],
             ("K.R", y, "rail"), ("K.ckl1", y, "join"),
             ("L1.l1b", y, "join"), ("L1.Rm", y, "rail"), ("L1.l1a", y, "join"), ("L1.R", yk, "rail")]
     cc, ec, m = R["Cnt.c"], R["M1.c1"], d.m
@@ -399,7 +411,7 @@ def route(d: _Cell) -> None:
     d.via("lb1", x["M.lb1x"], tb)
     # l1: latch-1 output inverter pad (f4, ta) -> ta to a jog over odrv -> tn to latch 1
     d.pad(x["M.f4"], "a", "l1")
-    xj = x["Q.R2"]
+    xj = x[f"Q.c{NF - NF % 2}"]                 # the last rail column of odrv
     d.m2h_(x["M.f4"], xj, ta, "vj")
     d.m2v(xj, tn, ta)
 
@@ -457,13 +469,32 @@ def add_pins(d: _Cell) -> None:
     d.m1(*box)
     d.c.label("CK", "Metal1", box, "INPUT")
     # Y: the output column, widened away from the odrv gate pad (on g1)
-    box = (x["Q.Y"] - d.m, d.m1lo, x["Q.Y"] - d.m + d.pin, d.m1hi)
+    box = (x["Q.c1"] - d.m, d.m1lo, x["Q.c1"] - d.m + d.pin, d.m1hi)
+    ys = [f"Q.c{i}" for i in range(1, NF + 1, 2)]
+    if len(ys) > 1:       # the other output columns join on Metal1 at the A track (pads on B)
+        d.hwire(x[ys[0]], x[ys[-1]], y["ya"])
     d.m1(*box)
     d.c.label("Y", "Metal1", box, "OUTPUT")
 
 
-def sermux_tg(*, name: str) -> RowCell:
-    """Half-rate 2:1 serialiser (D0, D1, CK -> Y), topology t6, hand-placed (see module doc)."""
+def sermux_tg(*, name: str, sizes: dict | None = None) -> RowCell:
+    """Half-rate 2:1 serialiser (D0, D1, CK -> Y), topology t6, hand-placed (see module doc).
+    sizes: {"ob" | "ckd" | "ckb": {"wn": .., "wp": ..}} overriding the module's strip widths."""
+    g = globals()
+    saved = {k: g[k.upper()] for k in (sizes or {})}
+    try:
+        for k, v in (sizes or {}).items():
+            if k.upper() not in ("OB", "CKD", "CKB", "OUT", "NF"):
+                raise ValueError(f"unknown size group {k!r}; known ob, ckd, ckb, out, nf")
+            if k == "nf" and (not isinstance(v, int) or v < 2):
+                raise ValueError(f"nf={v!r}: odrv fingers, an int >= 2")
+            g[k.upper()] = v
+        return _draw(name)
+    finally:
+        g.update({k.upper(): v for k, v in saved.items()})
+
+
+def _draw(name: str) -> RowCell:
     c, d = place(name)
     route(d)
     add_pins(d)
