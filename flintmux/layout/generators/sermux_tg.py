@@ -499,4 +499,5 @@ def _draw(name: str) -> RowCell:
     route(d)
     add_pins(d)
     c.vias = d.vias
+    c.latch_to_mux = "l0"      # latch 0's storage node into its output inverter (tests cut it)
     return c
