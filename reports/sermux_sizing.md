@@ -175,3 +175,66 @@ and the two output inverters in one diffusion with Metal1 only, the latches besi
 on one short bar. Merging lb0 / lb1 into one block (t7) alone did not help: the latch nodes then ran
 further (8-9 fF). The clocked-inverter mux candidates lose already at schematic level.
 
+
+## 5. Hand-placed t6 (issue 12, this session): flintmux/layout/generators/sermux_tg.py
+
+The t6 topology drawn by hand-placement instead of the stage blocks; it is now the library's
+`flintmux_sermux_1` (two output fingers) and `flintmux_sermux_2` (three). 49 sites (23.52 x 3.78 um,
+88.9 um2; the block-composed library cell was 81 sites, 147 um2), kit DRC 0, LVS match against the
+hand CDLs (cells/flintmux_sermux_*/). Left to right: latch 0 | ckl0 + CKB inverters (one poly
+strap) | always-on TG (CKD) | core | ob | odrv | ckl1 | latch 1, where the core is one diffusion
+
+    lb0' | l0 | R | l0 | lb0 | g1 | yn | g2 | lb1 | l1 | R | l1 | lb1'
+
+the two latch output inverters around the transmission-gate pair, so lb0 / lb1 are the TG's own
+source columns (joined to the second finger by one Metal1 link). g1 is CKB over CKD, g2 the
+reverse; CKB crosses from g1 to g2 on a Metal1 zig-zag over yn and CKD on a Metal2 zig-zag, which
+is possible because yn's NMOS and PMOS contacts never meet in the mid band: each runs on its own
+Metal2 level to ob's gate bar. In the latches the two C2MOS stacks share one rail column with
+their D gates on one poly strap, the clock gates stand next to the two l columns, the keeper
+shares one of them. Every other net is one Metal2 run on one of five levels (over the NMOS
+contacts, on the two gate-contact tracks, two over the PMOS contacts, the upper as far as the
+rail allows so the CK trunk keeps 0.6 um from the level below); gate pads carry their Via1
+directly (pads grown to the Metal1 area rule), so there are no full-height bars.
+
+    python -m bench.sermux_alt --variant tg --points typ:4,typ:7,typ:7.5,slow:4,slow:4.5
+    (bench/sermux_alt/flintmux_sermux_tg.cdl: the same devices as cells/flintmux_sermux_1)
+
+Wiring per net (fF, extracted, Via1 probe labels), against the stage-block draw of t6 (section 4):
+
+| net | stage blocks (t6, 49 sites) | hand-placed |
+|---|---|---|
+| CK (pin) | 15 | 9.9 |
+| lb0 / lb1 | 5 / ~4 | 4.0 / 3.8 |
+| l0 / l1 | 6 / 6 | 3.4 / 3.7 |
+| ckl0 / ckl1 | 4-5 | 3.2 / 3.0 |
+| CKB / CKD | 4-5 | 2.9 / 2.3 |
+| yn | 4 | 2.4 |
+
+Sizing on the extracted layout (typ 4 Gb/s, PRBS7, 10 fF + inv_2; `sermux_tg(sizes=...)`):
+the first draw (ckb 2 x 0.64 / 0.90, ckd 0.64 / 0.90, ob 0.74 / 1.12) had DCD r/f -10 ps and
+D0/D1 mismatch +11 ps (the schematic already -14 / +5 ps at 8 Gb/s). Removing CKD's wiring alone
+took DDJ from 16 to 6 ps: CKD is driven through a series device, so the always-on TG went to the
+widest its pads allow (0.71 / 1.19). Then:
+
+| ckb per finger | ob | DDJ ps | DCD r/f ps | mismatch ps |
+|---|---|---|---|---|
+| 0.64 / 0.90 | 0.82 / 1.12 | 11.2 | -3.8 | +8.8 |
+| 0.64 / 0.90 | 0.86 / 1.12 | 11.2 | +0.3 | +8.8 |
+| 0.64 / 0.75 | 0.82 / 1.12 | 6.3 | -0.5 | +5.3 |
+| 0.64 / 0.68 | 0.82 / 1.12 | 6.2 | +1.7 | +3.3 |
+| 0.64 / 0.64 | 0.82 / 1.12 | 6.8 | +3.3 | +2.0 |
+| 0.71 / 0.60 | 0.82 / 1.12 | 10.2 | +6.8 | -0.9 |
+| **0.64 / 0.64** | **0.78 / 1.12** | **6.8** | **-1.1** | **+2.0** |
+
+(a narrow CKB PMOS makes CKB rise as late as CKD does through its TG.) The chosen point at the
+other corners: typ 7 Gb/s 0.75 UI, 7.5 Gb/s 0.50; slow 4 Gb/s 0.86 UI, 4.5 Gb/s 0.67. The full
+side-by-side run with the kit references is reports/eye.md.
+
+Why not 8 / 5 Gb/s: at schematic level these sizes open 0.88 UI at 8 Gb/s typ (the CDL through
+bench.sermux_sizing --point), so the gap is still the wiring. The CK net carries 9.9 fF of wiring
+beside about as much gate (the kit inv_4 of the bench drives it): its trunk runs the cell's
+length on the upper Metal2 level because both latches take CK and the core between them uses
+the other four levels; VDD / VSS columns under it and the tp1 nets (ckl1 in anti-phase, lb0, yn)
+are most of it. Next: both latches on one side of the core (the trunk then ends at the core),
+or the splitter's CK taken from one short branch.
