@@ -231,8 +231,10 @@ widest its pads allow (0.71 / 1.19). Then:
 other corners: typ 7 Gb/s 0.75 UI, 7.5 Gb/s 0.50; slow 4 Gb/s 0.86 UI, 4.5 Gb/s 0.67. The full
 side-by-side run with the kit references is reports/eye.md.
 
-Why not 8 / 5 Gb/s: at schematic level these sizes open 0.88 UI at 8 Gb/s typ (the CDL through
-bench.sermux_sizing --point), so the gap is still the wiring. The CK net carries 9.9 fF of wiring
+Why not 8 / 5 Gb/s: at schematic level this CDL opens 0.83 UI at 8 Gb/s typ and 0.84 at 5 slow
+with the first draw's sizes, 0.87-0.89 / 0.88-0.89 with the wider ckd or the ob NMOS 0.90
+(`python -m bench.sermux_sizing --cdl bench/sermux_alt/flintmux_sermux_tg.cdl --subckt
+flintmux_sermux_tg --point ...`), so the gap is still the wiring. The CK net carries 9.9 fF of wiring
 beside about as much gate (the kit inv_4 of the bench drives it): its trunk runs the cell's
 length on the upper Metal2 level because both latches take CK and the core between them uses
 the other four levels; VDD / VSS columns under it and the tp1 nets (ckl1 in anti-phase, lb0, yn)
