@@ -63,7 +63,7 @@ Mtg0_p1 yn CKB lb0 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 Mtg1_n1 yn CKB lb1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 Mtg1_p1 yn CKD lb1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
 * output: yn -> yb -> Y (the drive)
-Mob_n yb yn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+Mob_n yb yn VSS VSS sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1
 Mob_p yb yn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 Modrv_n Y yb VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
 Modrv_p Y yb VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1

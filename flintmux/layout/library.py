@@ -103,10 +103,8 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
       for d, p in ((1, {}), (2, dict(nf=2)),
                    (4, dict(nf=4, k1=2, out=dict(wn=0.74, wp=1.12, wn1=0.64, wp1=0.88))))],
     # issue 12 (sermux2): the hand-placed t6 serialiser (generators/sermux_tg.py); the x2 has
-    # three output fingers (reports/eye.md: it wins at 40 fF) and a narrower ob NMOS, so its
-    # rise and fall stay even (DCD r/f, reports/sermux_sizing.md section 5)
-    *[CellSpec(f"flintmux_sermux_{d}", sermux_tg,
-               dict(sizes={"nf": 3, "ob": {"wn": 0.74, "wp": 1.12}} if d == 2 else None),
+    # three output fingers (reports/eye.md: it wins at 40 fF)
+    *[CellSpec(f"flintmux_sermux_{d}", sermux_tg, dict(sizes={"nf": 3} if d == 2 else None),
                ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
