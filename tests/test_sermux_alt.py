@@ -1,8 +1,9 @@
 """The serialiser topology study (bench/sermux_alt.py) measures what its CDLs describe.
 
-reports/sermux_sizing.md (section 4) quotes extracted figures of two study layouts drawn
-from the stage blocks; each must match its hand CDL in bench/sermux_alt/ (kit LVS), and a
-layout checked against the other study's CDL must fail (so the check can fail).
+reports/sermux_sizing.md (sections 4 and 5) quotes extracted figures of study layouts drawn
+from the stage blocks (cinv, t6, t7) and hand-placed (tg, generators/sermux_tg.py); each must
+match its hand CDL in bench/sermux_alt/ (kit LVS), and a layout checked against another
+study's CDL must fail (so the check can fail).
 """
 from __future__ import annotations
 
