@@ -178,11 +178,18 @@ further (8-9 fF). The clocked-inverter mux candidates lose already at schematic 
 
 ## 5. Hand-placed t6 (issue 12, this session): flintmux/layout/generators/sermux_tg.py
 
-The t6 topology drawn by hand-placement instead of the stage blocks; it is now the library's
-`flintmux_sermux_1` (two output fingers) and `flintmux_sermux_2` (three). 49 sites (23.52 x 3.78 um,
-88.9 um2; the block-composed library cell was 81 sites, 147 um2), kit DRC 0, LVS match against the
-hand CDLs (cells/flintmux_sermux_*/). Left to right: latch 0 | ckl0 + CKB inverters (one poly
-strap) | always-on TG (CKD) | core | ob | odrv | ckl1 | latch 1, where the core is one diffusion
+The t6 topology drawn by hand-placement instead of the stage blocks. **A study, not the library
+cell**: it beats `flintmux_sermux_1` / `_2` on maximum rate (both corners, both drives), DDJ, energy
+and area, and x1 on |DCD r/f|, but its CK pin is heavier (38.7 fF against 26.1, typ, our charge
+measurement) and the x2's DCD r/f at 4 Gb/s typ is 0.8 ps worse, so by the issue's cost rule the
+library keeps the block-composed cell. The library integration (cell entries, hand CDLs, LEF, eye
+claims at 7 / 4 and 6.5 / 4 Gb/s, sermux tests passing) is on branch `sermux2_lib` (no Liberty,
+no eye.md there).
+
+49 sites (23.52 x 3.78 um, 88.9 um2; x2 with three output fingers 92.5 um2; the library cell 81
+sites, 147 / 152 um2), kit DRC 0, LVS match against bench/sermux_alt/flintmux_sermux_tg.cdl
+(tests/test_sermux_alt.py). Left to right: latch 0 | ckl0 + CKB inverters (one poly strap) |
+always-on TG (CKD) | core | ob | odrv | ckl1 | latch 1, where the core is one diffusion
 
     lb0' | l0 | R | l0 | lb0 | g1 | yn | g2 | lb1 | l1 | R | l1 | lb1'
 
@@ -198,7 +205,7 @@ rail allows so the CK trunk keeps 0.6 um from the level below); gate pads carry 
 directly (pads grown to the Metal1 area rule), so there are no full-height bars.
 
     python -m bench.sermux_alt --variant tg --points typ:4,typ:7,typ:7.5,slow:4,slow:4.5
-    (bench/sermux_alt/flintmux_sermux_tg.cdl: the same devices as cells/flintmux_sermux_1)
+    python -m bench.sermux_sizing --cdl bench/sermux_alt/flintmux_sermux_tg.cdl --subckt flintmux_sermux_tg --point ...
 
 Wiring per net (fF, extracted, Via1 probe labels), against the stage-block draw of t6 (section 4):
 
@@ -227,16 +234,50 @@ widest its pads allow (0.71 / 1.19). Then:
 | 0.71 / 0.60 | 0.82 / 1.12 | 10.2 | +6.8 | -0.9 |
 | **0.64 / 0.64** | **0.78 / 1.12** | **6.8** | **-1.1** | **+2.0** |
 
-(a narrow CKB PMOS makes CKB rise as late as CKD does through its TG.) The chosen point at the
-other corners: typ 7 Gb/s 0.75 UI, 7.5 Gb/s 0.50; slow 4 Gb/s 0.86 UI, 4.5 Gb/s 0.67. The full
-side-by-side run with the kit references is reports/eye.md.
+(a narrow CKB PMOS makes CKB rise as late as CKD does through its TG.) With three output fingers
+(x2) the same ob gives DCD r/f +6.0 ps; ob 0.72 / 1.12 gave -2.9 ps (DDJ 7.2 ps) on one extracted
+check (build/tg x2check), not carried into the eye run below.
+
+### The eye run (bench/eye.py, the same commands as reports/eye.md, kit references in the same run)
+
+    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,2.5,3,3.5,4,4.5,5,5.5,6,6.5,7,7.5,8 -j 2 --no-png
+    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,2.5,3,3.5,4,4.5,5,6 --load-ff 40 -j 2 --no-png
+
+run on branch `sermux2_lib`, where those library names are this layout (x1: two output fingers,
+x2: three). The library cell's figures are reports/eye.md's (same bench, previous run).
+
+| 10 fF + inv_2 | max rate typ | max rate slow | 4 Gb/s typ: DDJ / DCD r/f / mismatch ps | CK->Y D0/D1 ps | fJ/bit (4 typ) | area um2 | CK pin fF (typ) |
+|---|---|---|---|---|---|---|---|
+| hand-placed t6 x1 | **7** (0.75 UI; 0.50 at 7.5) | **4** (0.86; 0.67 at 4.5) | **6.8 / -1.1 / +2.0** | 192 / 190 | **43.0** | **88.9** | 38.7 |
+| hand-placed t6 x2 | **6.5** (0.78; 0.64 at 7) | **4** (0.80; 0.48 at 4.5) | 7.2 / +6.0 / +2.0 | 199 / 197 | 45.5 | 92.5 | 38.8 |
+| library flintmux_sermux_1 (eye.md) | 6 | 3.5 | 10.7 / +2.9 / +0.5 | 242 / 241 | 160.8 | 147.0 | 26.1 |
+| library flintmux_sermux_2 (eye.md) | 5.5 | 3.5 | 11.0 / +5.2 / +0.4 | 248 / 248 | 163.6 | 152.4 | 26.1 |
+| kitref_sermux_ebufn (same run) | 5 | 3 | 46.9 / +32.2 / -0.9 | 221 / 222 | 47.7 | 103.4 | 10.2 |
+| kitref_sermux (same run) | 4 | 2.5 | | | | 85.3 | 10.2 |
+
+At the rates the library claims today the kit reference is beaten everywhere; at this layout's own
+maxima: x1 typ 7 Gb/s DDJ 29.9 / |DCD| 3.8 ps where the kit is shut, slow 4 Gb/s 26.4 / 6.5 against
+the kit's 128.0 / 54.9; x2 typ 6.5 Gb/s 29.5 / 12.0 against 102.5 / 43.5, slow 4 Gb/s 41.1 / 17.2.
+CK pin: mean over the side states of a charge measurement (flintmux.char, typ; 36-41 fF with the
+latch states, since the clock gates' Miller charge depends on the stored bits); the library cell
+has the CK input buffer in front (26.07 fF flat).
+
+40 fF + inv_2 (maximum rate typ / slow; 4 Gb/s typ eye width and DDJ):
+
+X40
+
+Thesis bench (python -m bench.thesis_detff --cdl ..., 500 MHz, on `sermux2_lib`): average current
+31.1 / 33.2 uA typ (x1 / x2; library cell 128.4 / 130.8, kit cells extracted 43.3), clk-to-Q 220.0 /
+232.0 ps typ (library 246.5 / 258.8, kit extracted 159.0), rise/fall 42.3 / 44.7 ps (library 60.0 /
+66.6), leakage 0.64 / 0.69 nA (library 1.66 / 1.70).
 
 Why not 8 / 5 Gb/s: at schematic level this CDL opens 0.83 UI at 8 Gb/s typ and 0.84 at 5 slow
 with the first draw's sizes, 0.87-0.89 / 0.88-0.89 with the wider ckd or the ob NMOS 0.90
 (`python -m bench.sermux_sizing --cdl bench/sermux_alt/flintmux_sermux_tg.cdl --subckt
-flintmux_sermux_tg --point ...`), so the gap is still the wiring. The CK net carries 9.9 fF of wiring
-beside about as much gate (the kit inv_4 of the bench drives it): its trunk runs the cell's
-length on the upper Metal2 level because both latches take CK and the core between them uses
-the other four levels; VDD / VSS columns under it and the tp1 nets (ckl1 in anti-phase, lb0, yn)
-are most of it. Next: both latches on one side of the core (the trunk then ends at the core),
-or the splitter's CK taken from one short branch.
+flintmux_sermux_tg --point ...`), so the gap is still the wiring. The CK net carries 9.9 fF of
+wiring beside its gates (the bench's kit inv_4 drives it): its trunk runs the cell's length on the
+upper Metal2 level because both latches take CK and the core between them uses the other four
+levels; VDD / VSS columns under it and the tp1 nets (ckl1 in anti-phase, lb0, yn) are most of it.
+The same wiring is why the CK pin is 38.7 fF. Next: both latches on one side of the core (the CK
+trunk then ends at the splitter: shorter and off the core's levels), and a small CK input stage
+only if the pin must stay at the library's 26 fF (it costs the delay the buffer-less t6 saves).
