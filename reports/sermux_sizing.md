@@ -264,7 +264,16 @@ has the CK input buffer in front (26.07 fF flat).
 
 40 fF + inv_2 (maximum rate typ / slow; 4 Gb/s typ eye width and DDJ):
 
-X40
+| 40 fF + inv_2 | max rate typ | max rate slow | 4 Gb/s typ: eye W UI / DDJ ps / DCD r/f ps |
+|---|---|---|---|
+| hand-placed t6 x1 | 5 | 3.5 | 0.88 / 17.8 / -19.0 |
+| hand-placed t6 x2 | **6** (0.73 UI; 6 is the grid step after 5) | **3.5** (0.83; 0.64 at 4) | **0.91 / 8.2 / -0.4** |
+| library flintmux_sermux_1 (eye.md) | 4 | 2.5 | 0.77 / 41.1 / -36.4 |
+| library flintmux_sermux_2 (eye.md) | 4.5 | 3 | 0.81 / 27.8 / -23.1 |
+| kitref_sermux_ebufn (same run) | 3 | 2 | 0.50 / 90.1 / -25.6 |
+| kitref_sermux (same run) | 2.5 | below 2 | 0.34 / 133.9 / +26.7 |
+
+So the x2 beats the x1 at 40 fF (wider eye, half the DDJ, even rise and fall); the x1 wins at 10 fF.
 
 Thesis bench (python -m bench.thesis_detff --cdl ..., 500 MHz, on `sermux2_lib`): average current
 31.1 / 33.2 uA typ (x1 / x2; library cell 128.4 / 130.8, kit cells extracted 43.3), clk-to-Q 220.0 /
