@@ -175,3 +175,118 @@ and the two output inverters in one diffusion with Metal1 only, the latches besi
 on one short bar. Merging lb0 / lb1 into one block (t7) alone did not help: the latch nodes then ran
 further (8-9 fF). The clocked-inverter mux candidates lose already at schematic level.
 
+
+## 5. Hand-placed t6 (issue 12, this session): flintmux/layout/generators/sermux_tg.py
+
+The t6 topology drawn by hand-placement instead of the stage blocks. **A study, not the library
+cell**: it beats `flintmux_sermux_1` / `_2` on maximum rate (both corners, both drives), DDJ, energy
+and area, and x1 on |DCD r/f|, but its CK pin is heavier (38.7 fF against 26.1, typ, our charge
+measurement) and the x2's DCD r/f at 4 Gb/s typ is 0.8 ps worse, so by the issue's cost rule the
+library keeps the block-composed cell. The library integration (cell entries, hand CDLs, LEF, eye
+claims at 7 / 4 and 6.5 / 4 Gb/s, sermux tests passing) is on branch `sermux2_lib` (no Liberty,
+no eye.md there).
+
+49 sites (23.52 x 3.78 um, 88.9 um2; x2 with three output fingers 92.5 um2; the library cell 81
+sites, 147 / 152 um2), kit DRC 0, LVS match against bench/sermux_alt/flintmux_sermux_tg.cdl
+(tests/test_sermux_alt.py). Left to right: latch 0 | ckl0 + CKB inverters (one poly strap) |
+always-on TG (CKD) | core | ob | odrv | ckl1 | latch 1, where the core is one diffusion
+
+    lb0' | l0 | R | l0 | lb0 | g1 | yn | g2 | lb1 | l1 | R | l1 | lb1'
+
+the two latch output inverters around the transmission-gate pair, so lb0 / lb1 are the TG's own
+source columns (joined to the second finger by one Metal1 link). g1 is CKB over CKD, g2 the
+reverse; CKB crosses from g1 to g2 on a Metal1 zig-zag over yn and CKD on a Metal2 zig-zag, which
+is possible because yn's NMOS and PMOS contacts never meet in the mid band: each runs on its own
+Metal2 level to ob's gate bar. In the latches the two C2MOS stacks share one rail column with
+their D gates on one poly strap, the clock gates stand next to the two l columns, the keeper
+shares one of them. Every other net is one Metal2 run on one of five levels (over the NMOS
+contacts, on the two gate-contact tracks, two over the PMOS contacts, the upper as far as the
+rail allows so the CK trunk keeps 0.6 um from the level below); gate pads carry their Via1
+directly (pads grown to the Metal1 area rule), so there are no full-height bars.
+
+    python -m bench.sermux_alt --variant tg --points typ:4,typ:7,typ:7.5,slow:4,slow:4.5
+    python -m bench.sermux_sizing --cdl bench/sermux_alt/flintmux_sermux_tg.cdl --subckt flintmux_sermux_tg --point ...
+
+Wiring per net (fF, extracted, Via1 probe labels), against the stage-block draw of t6 (section 4):
+
+| net | stage blocks (t6, 49 sites) | hand-placed |
+|---|---|---|
+| CK (pin) | 15 | 9.9 |
+| lb0 / lb1 | 5 / ~4 | 4.0 / 3.8 |
+| l0 / l1 | 6 / 6 | 3.4 / 3.7 |
+| ckl0 / ckl1 | 4-5 | 3.2 / 3.0 |
+| CKB / CKD | 4-5 | 2.9 / 2.3 |
+| yn | 4 | 2.4 |
+
+Sizing on the extracted layout (typ 4 Gb/s, PRBS7, 10 fF + inv_2; `sermux_tg(sizes=...)`):
+the first draw (ckb 2 x 0.64 / 0.90, ckd 0.64 / 0.90, ob 0.74 / 1.12) had DCD r/f -10 ps and
+D0/D1 mismatch +11 ps (the schematic already -14 / +5 ps at 8 Gb/s). Removing CKD's wiring alone
+took DDJ from 16 to 6 ps: CKD is driven through a series device, so the always-on TG went to the
+widest its pads allow (0.71 / 1.19). Then:
+
+| ckb per finger | ob | DDJ ps | DCD r/f ps | mismatch ps |
+|---|---|---|---|---|
+| 0.64 / 0.90 | 0.82 / 1.12 | 11.2 | -3.8 | +8.8 |
+| 0.64 / 0.90 | 0.86 / 1.12 | 11.2 | +0.3 | +8.8 |
+| 0.64 / 0.75 | 0.82 / 1.12 | 6.3 | -0.5 | +5.3 |
+| 0.64 / 0.68 | 0.82 / 1.12 | 6.2 | +1.7 | +3.3 |
+| 0.64 / 0.64 | 0.82 / 1.12 | 6.8 | +3.3 | +2.0 |
+| 0.71 / 0.60 | 0.82 / 1.12 | 10.2 | +6.8 | -0.9 |
+| **0.64 / 0.64** | **0.78 / 1.12** | **6.8** | **-1.1** | **+2.0** |
+
+(a narrow CKB PMOS makes CKB rise as late as CKD does through its TG.) With three output fingers
+(x2) the same ob gives DCD r/f +6.0 ps; ob 0.72 / 1.12 gave -2.9 ps (DDJ 7.2 ps) on one extracted
+check (build/tg x2check), not carried into the eye run below.
+
+### The eye run (bench/eye.py, the same commands as reports/eye.md, kit references in the same run)
+
+    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,2.5,3,3.5,4,4.5,5,5.5,6,6.5,7,7.5,8 -j 2 --no-png
+    python -m bench.eye --kitref --cell flintmux_sermux_1 --cell flintmux_sermux_2 --rates 2,2.5,3,3.5,4,4.5,5,6 --load-ff 40 -j 2 --no-png
+
+run on branch `sermux2_lib`, where those library names are this layout (x1: two output fingers,
+x2: three). The library cell's figures are reports/eye.md's (same bench, previous run).
+
+| 10 fF + inv_2 | max rate typ | max rate slow | 4 Gb/s typ: DDJ / DCD r/f / mismatch ps | CK->Y D0/D1 ps | fJ/bit (4 typ) | area um2 | CK pin fF (typ) |
+|---|---|---|---|---|---|---|---|
+| hand-placed t6 x1 | **7** (0.75 UI; 0.50 at 7.5) | **4** (0.86; 0.67 at 4.5) | **6.8 / -1.1 / +2.0** | 192 / 190 | **43.0** | **88.9** | 38.7 |
+| hand-placed t6 x2 | **6.5** (0.78; 0.64 at 7) | **4** (0.80; 0.48 at 4.5) | 7.2 / +6.0 / +2.0 | 199 / 197 | 45.5 | 92.5 | 38.8 |
+| library flintmux_sermux_1 (eye.md) | 6 | 3.5 | 10.7 / +2.9 / +0.5 | 242 / 241 | 160.8 | 147.0 | 26.1 |
+| library flintmux_sermux_2 (eye.md) | 5.5 | 3.5 | 11.0 / +5.2 / +0.4 | 248 / 248 | 163.6 | 152.4 | 26.1 |
+| kitref_sermux_ebufn (same run) | 5 | 3 | 46.9 / +32.2 / -0.9 | 221 / 222 | 47.7 | 103.4 | 10.2 |
+| kitref_sermux (same run) | 4 | 2.5 | | | | 85.3 | 10.2 |
+
+At the rates the library claims today the kit reference is beaten everywhere; at this layout's own
+maxima: x1 typ 7 Gb/s DDJ 29.9 / |DCD| 3.8 ps where the kit is shut, slow 4 Gb/s 26.4 / 6.5 against
+the kit's 128.0 / 54.9; x2 typ 6.5 Gb/s 29.5 / 12.0 against 102.5 / 43.5, slow 4 Gb/s 41.1 / 17.2.
+CK pin: mean over the side states of a charge measurement (flintmux.char, typ; 36-41 fF with the
+latch states, since the clock gates' Miller charge depends on the stored bits); the library cell
+has the CK input buffer in front (26.07 fF flat).
+
+40 fF + inv_2 (maximum rate typ / slow; 4 Gb/s typ eye width and DDJ):
+
+| 40 fF + inv_2 | max rate typ | max rate slow | 4 Gb/s typ: eye W UI / DDJ ps / DCD r/f ps |
+|---|---|---|---|
+| hand-placed t6 x1 | 5 | 3.5 | 0.88 / 17.8 / -19.0 |
+| hand-placed t6 x2 | **6** (0.73 UI; 6 is the grid step after 5) | **3.5** (0.83; 0.64 at 4) | **0.91 / 8.2 / -0.4** |
+| library flintmux_sermux_1 (eye.md) | 4 | 2.5 | 0.77 / 41.1 / -36.4 |
+| library flintmux_sermux_2 (eye.md) | 4.5 | 3 | 0.81 / 27.8 / -23.1 |
+| kitref_sermux_ebufn (same run) | 3 | 2 | 0.50 / 90.1 / -25.6 |
+| kitref_sermux (same run) | 2.5 | below 2 | 0.34 / 133.9 / +26.7 |
+
+So the x2 beats the x1 at 40 fF (wider eye, half the DDJ, even rise and fall); the x1 wins at 10 fF.
+
+Thesis bench (python -m bench.thesis_detff --cdl ..., 500 MHz, on `sermux2_lib`): average current
+31.1 / 33.2 uA typ (x1 / x2; library cell 128.4 / 130.8, kit cells extracted 43.3), clk-to-Q 220.0 /
+232.0 ps typ (library 246.5 / 258.8, kit extracted 159.0), rise/fall 42.3 / 44.7 ps (library 60.0 /
+66.6), leakage 0.64 / 0.69 nA (library 1.66 / 1.70).
+
+Why not 8 / 5 Gb/s: at schematic level this CDL opens 0.83 UI at 8 Gb/s typ and 0.84 at 5 slow
+with the first draw's sizes, 0.87-0.89 / 0.88-0.89 with the wider ckd or the ob NMOS 0.90
+(`python -m bench.sermux_sizing --cdl bench/sermux_alt/flintmux_sermux_tg.cdl --subckt
+flintmux_sermux_tg --point ...`), so the gap is still the wiring. The CK net carries 9.9 fF of
+wiring beside its gates (the bench's kit inv_4 drives it): its trunk runs the cell's length on the
+upper Metal2 level because both latches take CK and the core between them uses the other four
+levels; VDD / VSS columns under it and the tp1 nets (ckl1 in anti-phase, lb0, yn) are most of it.
+The same wiring is why the CK pin is 38.7 fF. Next: both latches on one side of the core (the CK
+trunk then ends at the splitter: shorter and off the core's levels), and a small CK input stage
+only if the pin must stay at the library's 26 fF (it costs the delay the buffer-less t6 saves).
