@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 TOOLS   := ngspice magic netgen iverilog verilator openroad sta klayout
 PYBASE  ?= python3.11
 
-.PHONY: all setup tools check test build views views-liberty drc lvs sim block char mc release unmet clean
+.PHONY: all setup tools check test build views views-liberty drc lvs sim block transmitter char mc release unmet clean
 
 all: build
 
@@ -54,6 +54,11 @@ drc lvs sim: setup
 # the tx4 block (issue 7) through ORFS, kit DRC/LVS, OpenSTA, gate-level sim: build/block/tx4/
 block: setup
 	@$(PY) -m flintmux.block
+
+# the 4:1 transmitter top (issue 20) on the routed tx4 block: assembly, kit DRC, kit LVS into
+# build/transmitter/ (run `make block` first); its eye: python -m bench.tx_eye (reports/tx4_transmitter.md)
+transmitter: setup
+	@$(PY) -m flintmux.block.transmitter
 
 # Liberty from our own ngspice runs into build/views/ (cells/<name>/<name>_<corner>.lib, lib/flintmux_<corner>.lib)
 char: setup

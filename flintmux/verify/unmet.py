@@ -321,8 +321,56 @@ def _drv_z_op() -> tuple[bool, str, tuple[str, ...]]:
     return ok, "best code off by " + ", ".join(parts), tuple(keys)
 
 
+# issue 20: the 4:1 transmitter (serialiser tree -> driver slice -> termination slice) on extracted
+# netlists: the highest PRBS7 rate whose eye at the termination is open (>= 0.7 UI, no bit error)
+# at typ and slow, and its energy per bit at that rate (reports/tx4_transmitter.toml).
+TX_REPORT = ROOT / "reports" / "tx4_transmitter.toml"
+TX_CMD = "python -m bench.tx_eye --corners typ,slow --report (reports/tx4_transmitter.toml)"
+TX_GOAL = {"typ": 8.0, "slow": 5.0}
+TX_ENERGY_PJ = 2.0
+
+
+TX_NONE = "no open eye measured yet"
+
+
+def _tx() -> dict:
+    """The committed eye runs; empty while none has been committed (every goal then unmet)."""
+    if not TX_REPORT.is_file():
+        return {}
+    return tomllib.loads(TX_REPORT.read_text())
+
+
+def _tx_rate(corner: str) -> Callable[[], tuple[bool, str, tuple[str, ...]]]:
+    def measure():
+        m = _tx().get(f"max_rate_{corner}")
+        if not m:
+            return False, TX_NONE, (TX_NONE,)
+        m = float(m)
+        return m >= TX_GOAL[corner], f"{m:g} Gb/s", (f"{m:g}",)
+    return measure
+
+
+def _tx_energy() -> tuple[bool, str, tuple[str, ...]]:
+    t = _tx()
+    if not t.get("max_rate_typ"):
+        return False, TX_NONE, (TX_NONE,)
+    m = float(t["max_rate_typ"])
+    rows = [r for r in t.get("eye", []) if r["corner"] == "typ" and abs(r["rate_gbps"] - m) < 1e-9]
+    if not rows:
+        return False, "no open eye at typ", ()
+    e = rows[0]["energy_fj_per_bit"] / 1e3
+    return e <= TX_ENERGY_PJ, f"{e:.2f} pJ/bit at {m:g} Gb/s typ", (f"{e:.2f}", f"{m:g}")
+
+
 def _goals() -> list[Goal]:
     g = []
+    for corner in ("typ", "slow"):
+        g.append(Goal(f"tx4 transmitter max rate at {corner}", rf"^tx4 transmitter max rate at {corner}$",
+                      f">= {TX_GOAL[corner]:g} Gb/s at the termination (eye width >= 0.7 UI, extracted)", TX_CMD,
+                      "issue 20", _tx_rate(corner)))
+    g.append(Goal("tx4 transmitter energy per bit", r"^tx4 transmitter energy per bit$",
+                  f"<= {TX_ENERGY_PJ:g} pJ/bit including the driver (whole transmitter, typ, at its max rate)",
+                  TX_CMD, "issue 20", _tx_energy))
     g.append(Goal("flintmux_drvslice_1 output impedance at its own operating point",
                   r"^flintmux_drvslice_1 output impedance at its own operating point",
                   "one code per corner within 10 % of 50 ohm, both directions (slope at the level into "

@@ -6,6 +6,18 @@ These figures come from one run on 2 cores (`taskset -c 6,7`), ORFS on ihp-sg13g
 16 Dec 2026 (after the sermux CK-cap, NAND/NOR tbuf_16 and Liberty-convention redesigns), with the cells and Liberty in the work tree at that time.
 
 
+**Update, 16 Dec 2026 18:00 (issue 20: matched clock path of our delay cells, commit e4f793f).** The divider branch now
+carries a `flintmux_dly4_1` (after its tbuf_4) and the final branch the tunable `flintmux_dlyt_1`, biased by the
+block's `flintmux_dlybias_1` (control = port `vctrl`); `ser` is pinned on the left edge (blocks/tx4/io.tcl) for the
+transmitter top. The STA takes the tunable's Liberty at each corner's trim point (`flow.CLOCK_TRIM`: typ and fast at
+0.70 VDD, slow at 1.00 VDD; at 0.70 the slow tunable is ~210 ps slower than dly4 and the final stage's hold failed,
+-0.135 ns). `python -m flintmux.block` on 2 cores: DRC 0, LVS match, STA typ min period 0.569 ns (**3.52 Gb/s**), hold
++0.081 ns; slow 1.298 ns (**1.54 Gb/s**, the trim point 1.00 puts the final clock ~170 ps early: reports/tx4_transmitter.md
+gives the control that centres it), hold +0.146 ns; gate-level sims pass at 1.5 ns and 0.597 ns, fail at 0.398 ns.
+Two bench changes came with it: the words are timed off `ck4` and `ser` is sampled at each `ck_final` edge (a fixed
+phase of clk no longer fits with ~1 ns of clock path), and the delay cells run as transport delays in Icarus (it
+treats a specify path delay as inertial and swallowed every clock pulse shorter than dlyt's 0.8 ns).
+
 **Update, 16 Dec 2026 14:50 (buffered-CK serialiser, commit after 21ad2cc).** `python -m flintmux.block`:
 DRC 0, LVS match, STA min period 0.597 ns typ (3.35 Gb/s) / 0.935 ns slow (2.14 Gb/s), hold +0.099 / +0.147 ns;
 gate-level sim 0 bit errors at 1.5 ns and at 0.627 ns, 76 errors at 0.418 ns. Two changes made it so:

@@ -1,0 +1,148 @@
+# The 4:1 transmitter: serialiser tree -> driver slice -> termination slice (issue 20)
+
+Measured 16 Dec 2026 on 2 cores (`taskset -c 2,3`, shared with other helpers' runs), branch `tx`.
+Nothing here is committed as layout or waveform: everything is regenerated under `build/`.
+
+## Commands
+
+| what | command | time (2 cores) |
+|---|---|---|
+| routed block (ORFS), its DRC, LVS, STA, gate-level sim | `python -m flintmux.block` | flow 149 s, DRC 155 s, LVS 22-30 s |
+| transmitter top: assembly, kit DRC of the merged GDS, kit LVS of the core | `python -m flintmux.block.transmitter` | assembly 1 s, DRC 217 s, LVS 29 s |
+| clock path: matched delays in place, control that centres the final stage | `python -m bench.tx_clock --periods typ=0.6,slow=1.3,fast=0.5` | < 5 s |
+| PRBS7 eye at the termination (extracted) | `python -m bench.tx_eye --corners typ,slow --rates R` | see below: minutes per ns |
+| the checks in `make check` | `pytest tests/test_block.py tests/test_transmitter.py` | see "CI" |
+
+## The block (changed for this issue)
+
+The tx4 block (reports/block_tx4.md) is the demonstrator's logic: two first-stage `flintmux_sermux_1` on the
+divided clock ck4 feed the final `flintmux_sermux_2` on the full clock; ser carries d[0], d[1], d[2], d[3]
+(bit rate = 2 / T(clk)). Its clock path is now a matched pair of our delay cells:
+
+```
+clk -> tbuf_4 -> flintmux_dly4_1 (fixed) -> divider (kit dfrbp) -> tbuf_16 -> ck4 -> first stages
+clk -> tbuf_4 -> flintmux_dlyt_1 (tunable; VBN/VBP from flintmux_dlybias_1, control = port vctrl)
+        -> tbuf_16 -> tbuf_16 -> replica sermux_1 -> ck_final -> final sermux_2
+```
+
+Both branches carry the same ~0.75 ns element; what is left between them (the divider's clk->Q against
+a tbuf_16 and the replica) is what the replica scheme already matched. The trim is one analog level
+(`vctrl`, e.g. from a DAC), shared by the chain's exercise copy of dlyt. `ser` is pinned on the block's
+left edge (blocks/tx4/io.tcl) for the top.
+
+## The transmitter top (flintmux/block/transmitter.py)
+
+```
+ y
+ ^   +----------------+        +--------------------+
+ |   | termination    |  (mirrored: pins down)      |
+ |   +----------------+        |   routed tx4 block |
+ |   |  channel: DIN track, PAD strip  <-- ser ---- |  (its ser pin on the left edge)
+ |   +----------------+        |   150 x 150 um     |
+ |   | driver slice   | (pins up)                   |
+ |   | decap          |        +--------------------+
+ |+--| swing reference|
+ ||  | tap            |
+ |+--+----------------+
+ | kit IOPadOut16mA   column 80 um wide, 214 um tall
+ +---------------------------------------------------------> x
+```
+
+- The kit pad at the origin (as `flintmux.block.padstack`), the column one NW.b1 spacing beyond its
+  overhang (x = 82.42 um), the block 5 um right of the column, raised so its ser pin meets the DIN
+  track (block origin (167.42, 88.12) um). Top 317 x 238 um.
+- Column: tap (mirrored), swing reference, decap (mirrored), driver (its pin edge up), a 14 um channel,
+  the termination mirrored (its pin edge down): both slices' signal pins are Metal2 stubs at their VDD
+  edge, so the channel reaches both, and each slice boundary still carries one shared strap.
+- **How the nets are routed.** Straight runs drawn by the script, no router: ser -> DIN is a Metal3 track
+  (0.3 um, the block pin's width) 3 um above the driver's edge, with DIN's stub extended up on Metal2
+  and one Via2; PAD is a 6 um Metal3 strip across the channel with Via2 arrays onto both slices' PAD
+  stubs; VBIAS is the slices' Metal4 spine continued across the channel; VDD and VSS are 5 um
+  TopMetal1 bars over the column, stacked down (Via3, Via4, TopVia1 arrays) onto every Metal3 strap of
+  their net, and joined to the block's TopMetal power ring (VDD by TopMetal1 onto its outer side, VSS
+  by TopMetal2 over it and TopVia2 onto the inner side; which side is which net is read from the
+  block's labels). Every number comes from `[transmitter]` in template/flintmux.toml or from the rules
+  (flintmux.layout.tech, c4m + kit).
+- **How they are checked.** Kit DRC (`run_drc.py --no_density`) on the whole top, pad included:
+  **0 violations**, counted from the .lyrdb (the first run had 10 TV1.d at the bars' ends; fixed by
+  running the bars past the end straps). Kit LVS (`run_lvs.py --run_mode=deep`) of the core cell
+  (pad left out: it is the kit's own cell, placed for its DRC neighbourhood; the transmitter does not
+  use its driver) against a CDL assembled from the block's `write_cdl -include_fillers` netlist and
+  masters, the slices' hand CDLs and a core subckt written from the net list (DIN = ser), never from
+  the layout: **match**. Damaged copies: the ser -> DIN wire left out, and the PAD wires left out:
+  LVS **fails** on both (tests/test_transmitter.py keeps the ser one).
+- Ports of the core: the block's inputs (clk, rst_n, d[3:0], vctrl, the exercise chain's x_*), the
+  driver's EN0..EN7 and the termination's trim code (set by the chip's calibration), PAD, VDD, VSS.
+
+## Clock path: matched delays and the control that centres the sampling
+
+OpenSTA on the routed block (our Liberty, routed SPEF; fast with typ's SPEF, as the block flow does),
+`python -m bench.tx_clock`. "In place" = the increment OpenSTA gives the element in the expanded clock
+path (the wire into it and the cell). The block's STA takes the tunable at the Liberty point nearest
+each corner's trim (typ and fast 0.70 VDD, slow 1.00 VDD; `flow.CLOCK_TRIM`). The final stage is centred
+when its setup and hold slack are equal: the final clock must move later by (hold - setup) / 2, so
+the tunable must change by that much; the control comes from its extracted delay-versus-control curve
+(cells/flintmux_dlyt_1/figures.toml) scaled to its in-place delay.
+
+| corner | clk period ns (Gb/s) | dly4 in place ps | dlyt in place ps (at control x VDD) | final stage setup / hold slack ns | move final clock by ps | control that centres it (x VDD) |
+|---|---|---|---|---|---|---|
+| typ | 0.600 (3.33) | 752 | 782 (0.70) | +0.039 / +0.081 | +21 | 0.690 |
+| slow | 1.300 (1.54) | 1210 | 1044 (1.00) | +0.001 / +0.347 | +173 | 0.823 |
+| fast | 0.500 (4.00) | 510 | 444 (0.70) | -0.008 / +0.140 | +74 | 0.629 |
+| typ | 1.000 (2.00) | 752 | 782 (0.70) | +0.239 / +0.081 | -79 | 0.762 |
+| slow | 1.500 (1.33) | 1210 | 1044 (1.00) | +0.101 / +0.347 | +123 | 0.859 |
+| fast | 1.000 (2.00) | 510 | 444 (0.70) | +0.242 / +0.140 | +51 | 0.799 |
+
+- The matched pair: dly4 752 / 1210 / 510 ps (typ / slow / fast) against dlyt 782 ps at 0.70 (typ),
+  1044 ps at 1.00 (slow), 444 ps at 0.70 (fast): the fixed chain and the tunable track differently
+  over corners (slow/fast 2.37 for dly4, 3.3 for dlyt at one control), which is why the trim exists.
+- **Bias setting that centres the sampling**: about **0.69-0.76 VDD at typ, 0.82-0.86 VDD at slow,
+  0.63-0.80 VDD at fast** (the first figure at the STA rate limit, the second at a slower clock; the
+  centre depends on the period because the setup side is a half-period path and the hold side is not).
+- With the final stage centred, the slow corner's limit would rise: at 1.3 ns setup + hold slack is
+  0.348 ns, so centred each side has 0.174 ns, worth ~0.35 ns of period (half-period path) -> ~0.95 ns,
+  ~2.1 Gb/s, **an estimate**: STA can only read the Liberty points 0.40 / 0.70 / 1.00, and signs off slow
+  at 1.00 (1.298 ns, 1.54 Gb/s); typ at 0.70 is nearly centred already (0.569 ns, 3.52 Gb/s).
+- **Measured in SPICE (extracted block, bench/tx_eye.py deck, block alone): the matched path does not
+  pass a 1.5 GHz clock at typ.** At 3 Gb/s (clk 0.667 ns) ck_final made one transition and stopped and
+  the divider never toggled: the current-starved stages of dlyt (and the 4 stages of dly4) cannot
+  complete a swing within a 333 ps pulse. At 2 Gb/s typ and 1 Gb/s slow the clock passes (ck_final,
+  ck4 toggle). STA cannot see this: the delay cells' Liberty has no min_pulse_width on A (a finding for
+  the delay cells' owner). So the clock path, not the serialisers, sets this transmitter's rate at typ.
+
+## PRBS7 eye at the termination (extracted): not finished
+
+`python -m bench.tx_eye` builds the deck: Magic-extracted block (its 6_final.gds) and slices (driver,
+termination, swing reference, decap), each extracted on its own (C to ground and coupling); the top's
+own wires as capacitors from the tech LEF (ser 8.1 fF, PAD 15.0 fF); 34 fF of bond pad; driver code per
+corner from reports/driver_impedance.toml (typ 5, slow 8 legs), termination code 7 on both halves;
+each part on its own supply source (energy by part); words timed from the STA latency of ck4; the eye
+analysed with bench/eye.py's `analyse` after a whole-bit alignment by correlation.
+
+What happened:
+- The whole core in one Magic extraction did not finish in 120 s (the top cell over block and column),
+  so the parts are extracted separately (block 69 s) and the coupling between them is left out.
+- The first deck stalled in the operating point (gmin stepping on the kit fill cells' floating metal):
+  the fill cells' 12 000 capacitors are dropped and every node gets `rshunt = 1e12`.
+- The simulation runs ~50-60 ps of circuit time per second (the block's ~500 cell instances and 4 800
+  capacitors, the driver slice's fingers): a full PRBS7 period at 2 Gb/s typ is ~80 ns, ~25 min per
+  point; at 1 Gb/s slow ~40-50 min.
+- 3 Gb/s typ (51 bits): **PAD stuck low** (0.19 V), 20 bit errors: the clock path stopped (above).
+  Energy in that run: termination 4.05 pJ/bit (its static VDD / 200 ohm plus the driver pulling
+  against it), block 0.09, driver ~0 (no transitions).
+- 1 Gb/s slow (32 bits, block alone, 50 ns): ser toggles, but the stream did not match the words
+  (22 of 32 bits, with the end of the stream past the simulated time); the word timing from the STA
+  latencies, or the final stage's pairing of the two first-stage outputs in SPICE, is not yet verified.
+- So **no maximum rate at eye width >= 0.7 UI is measured**, at either corner, and no energy per bit
+  at an open eye: both stand in reports/unmet.toml (goals 8 / 5 Gb/s, 2 pJ/bit). Bounds that are
+  measured: STA 3.52 Gb/s typ / 1.54 Gb/s slow for the serial path; the clock path fails at 3 Gb/s typ.
+  The termination alone costs 7.2 mW while both halves are on: 2.4 pJ/bit at 3 Gb/s, 3.6 pJ/bit at
+  2 Gb/s, so the 2 pJ/bit goal needs either > 3.6 Gb/s or a termination that is not on this supply
+  (at the far end in a real link).
+
+## CI (make check)
+
+tests/test_transmitter.py reuses the session's tx4 flow (the `tx4` fixture moved from
+tests/test_block.py to tests/conftest.py): assembly, merged DRC, core LVS, the schematic's provenance,
+and the cut ser wire failing LVS. The extracted eye point per corner is **not** in it: no eye opens yet,
+and one point costs 10-25 min on 2 cores. Cost measured below.
