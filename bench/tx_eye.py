@@ -340,7 +340,7 @@ def run(parts: dict, wires: dict[str, float], corner: str, rate: float, vctrl: f
         lat: dict | None = None, tag: str = ""):
     from flintmux.tools import run as run_tool
     lat = lat or sta_latencies(corner)
-    name = f"{corner}_{rate:g}G_k{vctrl:g}{tag}"
+    name = f"{corner}_{rate:g}G_k{vctrl:.3f}_p{periods:g}{tag}"
     wd = WORK / "runs" / name
     if wd.exists():
         shutil.rmtree(wd)
@@ -494,7 +494,8 @@ def main(argv=None) -> int:
             print(f"[tx_eye] max rate {corner}: {max_rate(rows, corner)} Gb/s (eye width >= {OPEN_UI} UI, no error)")
         if a.report:
             ci = {c: float(v) for c, v in (x.split("=") for x in a.ci.split(","))}
-            cmd = "python -m bench.tx_eye " + " ".join(argv if argv is not None else sys.argv[1:])
+            import shlex
+            cmd = "python -m bench.tx_eye " + shlex.join(argv if argv is not None else sys.argv[1:])
             write_report(rows, ci, cmd)
             print(f"[tx_eye] wrote {REPORT}")
     except FlowError as e:

@@ -2,11 +2,15 @@
 session (the `tx4` fixture of tests/conftest.py, shared with tests/test_block.py): assembly, kit DRC
 of the merged GDS (pad + core) counted from the .lyrdb, kit LVS of the core against the schematic
 assembled from the block's netlist and the slices' hand CDLs, and a damaged copy with the ser -> DIN
-wire cut (LVS must fail). The extracted PRBS7 eye (bench/tx_eye.py) is not in make check yet:
-reports/tx4_transmitter.md says why."""
+wire cut (LVS must fail), and one PRBS7 eye point per corner at the termination (block and slices
+Magic-extracted, the top's wires as capacitors: bench/tx_eye.py) against reports/tx4_transmitter.toml."""
 from __future__ import annotations
 
+import math
 import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -16,6 +20,7 @@ from flintmux.errors import FlowError
 from flintmux.layout.build import BUILD
 
 OUT = BUILD / "transmitter_test"
+REPORT = Path(__file__).resolve().parent.parent / "reports" / "tx4_transmitter.toml"
 TIMES: dict[str, float] = {}
 
 
@@ -79,6 +84,52 @@ def test_cut_ser_fails_lvs(tx):
     assert not res.ok, f"LVS passed with the ser -> DIN wire cut ({res.run_dir})"
 
 
-def test_runtime(tx):
+# ------------------------------------------------------------- extracted eye ----
+def _committed() -> dict:
+    if not REPORT.is_file():
+        pytest.fail(f"{REPORT} missing: python -m bench.tx_eye --corners '' --report writes it from the runs")
+    return tomllib.loads(REPORT.read_text())
+
+
+@pytest.fixture(scope="module")
+def eyes(tx):
+    """One eye point per corner (the report's [ci.*] rows), the two corners in parallel."""
+    from bench import tx_eye
+    ci = _committed()["ci"]
+    t = time.monotonic()
+    bg, _ = T.block_paths()
+    try:
+        parts = tx_eye.extract_parts(bg, OUT / "ext")
+        lat = {c: tx_eye.sta_latencies(c) for c in ci}
+    except FlowError as e:
+        pytest.fail(f"transmitter extraction / STA failed: {e}")
+    wires = tx_eye.wire_caps(tx.plan)
+    TIMES["extract"] = time.monotonic() - t
+    t = time.monotonic()
+
+    def one(corner):
+        row = ci[corner]
+        return corner, tx_eye.run(parts, wires, corner, row["rate_gbps"], row["vctrl"], periods=row["periods"],
+                                  lat=lat[corner], tag="_ci")
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        res = dict(ex.map(one, sorted(ci)))
+    TIMES["eyes"] = time.monotonic() - t
+    return res
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_eye_point(eyes, corner):
+    """At the CI point of each corner: no bit error, eye width at least 0.7 UI, and width, height
+    and energy per bit as committed (reports/tx4_transmitter.toml, the same deck)."""
+    r = eyes[corner]
+    row = _committed()["ci"][corner]
+    assert r.bit_errors == 0, r.line()
+    assert r.eye_width_ui >= 0.7, r.line()
+    assert math.isclose(r.eye_width_ui, row["eye_width_ui"], abs_tol=0.05), (r.line(), row)
+    assert math.isclose(r.eye_height_v, row["eye_height_v"], rel_tol=0.1), (r.line(), row)
+    assert math.isclose(r.energy_fj_per_bit, row["energy_fj_per_bit"], rel_tol=0.1), (r.line(), row)
+
+
+def test_runtime(tx, eyes):
     print("\n[transmitter] runtime: " + ", ".join(f"{k} {v:.0f} s" for k, v in TIMES.items()))
     assert sum(TIMES.values()) < 20 * 60

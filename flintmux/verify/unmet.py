@@ -358,6 +358,7 @@ def _tx_energy() -> tuple[bool, str, tuple[str, ...]]:
     rows = [r for r in t.get("eye", []) if r["corner"] == "typ" and abs(r["rate_gbps"] - m) < 1e-9]
     if not rows:
         return False, "no open eye at typ", ()
+    rows.sort(key=lambda r: -r.get("periods", 0))      # the longest run of that rate
     e = rows[0]["energy_fj_per_bit"] / 1e3
     return e <= TX_ENERGY_PJ, f"{e:.2f} pJ/bit at {m:g} Gb/s typ", (f"{e:.2f}", f"{m:g}")
 

@@ -110,35 +110,52 @@ the tunable must change by that much; the control comes from its extracted delay
   ck4 toggle). STA cannot see this: the delay cells' Liberty has no min_pulse_width on A (a finding for
   the delay cells' owner). So the clock path, not the serialisers, sets this transmitter's rate at typ.
 
-## PRBS7 eye at the termination (extracted): not finished
+## PRBS7 eye at the termination (extracted)
 
-`python -m bench.tx_eye` builds the deck: Magic-extracted block (its 6_final.gds) and slices (driver,
-termination, swing reference, decap), each extracted on its own (C to ground and coupling); the top's
-own wires as capacitors from the tech LEF (ser 8.1 fF, PAD 15.0 fF); 34 fF of bond pad; driver code per
-corner from reports/driver_impedance.toml (typ 5, slow 8 legs), termination code 7 on both halves;
-each part on its own supply source (energy by part); words timed from the STA latency of ck4; the eye
-analysed with bench/eye.py's `analyse` after a whole-bit alignment by correlation.
+`python -m bench.tx_eye --corners C --rates R --periods P` (and `--corners "" --report --ci typ=2,slow=1`
+writes reports/tx4_transmitter.toml from the runs). The deck: Magic-extracted block (its
+6_final.gds: our cells, the kit's cells, the router's wires) and slices (driver, termination, swing
+reference, decap), each extracted on its own (C to ground and coupling, no series R); the top's own
+wires as capacitors from the tech LEF (ser 8.1 fF, PAD 15.0 fF); 34 fF of bond pad; the driver's
+50-ohm code per corner (reports/driver_impedance.toml: typ 5, slow 8 legs), termination code 7 on
+both halves; the tunable's control at the value bench/tx_clock.py gives for that corner and rate
+(held in 0.40..1.00); clk a square wave of period 2 UI; words of the committed PRBS7 (d[0] first)
+changing half a clk period before the ck4 edge that loads them (ck4's latency from the STA); each part
+on its own supply source. The eye: bench/eye.py's `analyse` at the pad (eye width at VDD/2 +- 5 % VDD)
+after a whole-bit alignment by correlation; "periods 0.25" = the first 32 bits of the PRBS7 period,
+"1" = all 127.
 
-What happened:
-- The whole core in one Magic extraction did not finish in 120 s (the top cell over block and column),
-  so the parts are extracted separately (block 69 s) and the coupling between them is left out.
-- The first deck stalled in the operating point (gmin stepping on the kit fill cells' floating metal):
-  the fill cells' 12 000 capacitors are dropped and every node gets `rshunt = 1e12`.
-- The simulation runs ~50-60 ps of circuit time per second (the block's ~500 cell instances and 4 800
-  capacitors, the driver slice's fingers): a full PRBS7 period at 2 Gb/s typ is ~80 ns, ~25 min per
-  point; at 1 Gb/s slow ~40-50 min.
-- 3 Gb/s typ (51 bits): **PAD stuck low** (0.19 V), 20 bit errors: the clock path stopped (above).
-  Energy in that run: termination 4.05 pJ/bit (its static VDD / 200 ohm plus the driver pulling
-  against it), block 0.09, driver ~0 (no transitions).
-- 1 Gb/s slow (32 bits, block alone, 50 ns): ser toggles, but the stream did not match the words
-  (22 of 32 bits, with the end of the stream past the simulated time); the word timing from the STA
-  latencies, or the final stage's pairing of the two first-stage outputs in SPICE, is not yet verified.
-- So **no maximum rate at eye width >= 0.7 UI is measured**, at either corner, and no energy per bit
-  at an open eye: both stand in reports/unmet.toml (goals 8 / 5 Gb/s, 2 pJ/bit). Bounds that are
-  measured: STA 3.52 Gb/s typ / 1.54 Gb/s slow for the serial path; the clock path fails at 3 Gb/s typ.
-  The termination alone costs 7.2 mW while both halves are on: 2.4 pJ/bit at 3 Gb/s, 3.6 pJ/bit at
-  2 Gb/s, so the 2 pJ/bit goal needs either > 3.6 Gb/s or a termination that is not on this supply
-  (at the far end in a real link).
+| corner | Gb/s | PRBS7 bits | control x VDD | eye width UI (ps) | eye height mV | bit errors | DDJ ps | DCD r/f ps | energy pJ/bit: all (block / driver / termination / ref+decap) | sim s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2 | 127 | 0.76 | **0.84** (422) | 785 | 0 | 69.5 | -39.0 | **7.35** (1.07 / 2.53 / 3.74 / 0.01) | 668 |
+| typ | 2 | 32 | 0.76 | 0.92 (461) | 785 | 0 | 23.7 | -15.5 | 7.31 (1.05 / 1.70 / 4.54 / 0.01) | 290 |
+| typ | 2.5 | 32 | 0.72 | shut: PAD stuck | - | 10 | - | - | 5.06 (0.19 / 0.00 / 4.86 / 0.01) | 276 |
+| typ | 3 | 51 | 0.70 | shut: PAD stuck | - | 20 | - | - | 4.15 (0.09 / 0.00 / 4.05 / 0.00) | 441 |
+| slow | 1 | 32 | 1.00 | 0.94 (938) | 762 | 0 | 48.5 | -16.2 | 9.63 (0.85 / 2.34 / 6.43 / 0.01) | 381 |
+| slow | 1.25 | 32 | 0.88 | **0.88** (700) | 762 | 0 | 86.4 | +39.7 | 7.89 (0.84 / 1.94 / 5.10 / 0.01) | 306 |
+SLOW15
+
+- **Maximum rate at eye width >= 0.7 UI: 2 Gb/s typ (full PRBS7 period), SLOWMAX slow (32 bits).**
+  Goals 8 / 5 Gb/s: not met (reports/unmet.toml). At 2.5 and 3 Gb/s typ the serial path stops: PAD
+  sits at 0.19 V and the driver draws nothing (the block's own supply falls to 0.1-0.2 pJ/bit: nothing
+  toggles after the delay cells). A block-only run at 3 Gb/s showed why: ck_final made one transition
+  and stopped, and the divider never toggled (the delay cells do not pass a 333 ps clock pulse, above).
+  So the rate is set by the matched clock path's delay cells, well below the block's STA limit
+  (3.52 Gb/s typ) and the serialisers' own eye limits (reports/eye.md).
+- **Energy per bit** at 2 Gb/s typ: **7.35 pJ/bit** for the whole transmitter (goal <= 2 pJ/bit, not
+  met): termination 3.74 (its static VDD / 200 ohm = 7.2 mW while both halves are on is 3.6 pJ/bit at
+  2 Gb/s), driver 2.53 (into the termination), block 1.07 (clock path, serialisers, word registers,
+  bias cell, the idle exercise chain). Without the termination (at the far end in a real link) the
+  driver and block make 3.6 pJ/bit at 2 Gb/s; per bit it falls with the rate, since the termination's
+  and the bias cell's power are static.
+- The eye is taken at the pad (PAD: driver slice into the termination slice, with the bond pad): swing
+  0.19..0.97 V at typ (driver code 5 into 50 ohm to mid-rail, the driver datasheet's levels).
+- Run time: ~60-130 ps of circuit time per second (one core): ~5 min for 32 bits at 2 Gb/s typ, 11 min
+  for a full period. The first deck stalled in the operating point (gmin stepping on the kit fill
+  cells' floating metal): the fill cells' ~12 000 capacitors are dropped (nodes with no device) and
+  every node gets `rshunt = 1e12`. The whole core in one Magic extraction did not finish in 120 s (the
+  top cell over block and column), so the parts are extracted separately (the block in 69 s) and the
+  coupling between block, slices and top wires is left out.
 
 ## CI (make check)
 
