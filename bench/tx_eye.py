@@ -467,10 +467,13 @@ def main(argv=None) -> int:
     from concurrent.futures import ThreadPoolExecutor
     from flintmux.block import flow, transmitter as T
     try:
-        plan = T.assemble(flow.RESULTS / "6_final.gds", WORK / "plan" / f"{T.TOP}.gds")
-        wires = wire_caps(plan)
-        parts = extract_parts(flow.RESULTS / "6_final.gds") if a.corners else {}
-        print(f"[tx_eye] top wires: " + ", ".join(f"{k} {v * 1e15:.1f} fF" for k, v in wires.items() if k in ("ser", "PAD")))
+        parts, wires = {}, {}
+        if a.corners:                 # new runs: the top's wires and the extracted parts
+            plan = T.assemble(flow.RESULTS / "6_final.gds", WORK / "plan" / f"{T.TOP}.gds")
+            wires = wire_caps(plan)
+            parts = extract_parts(flow.RESULTS / "6_final.gds")
+            print(f"[tx_eye] top wires: " + ", ".join(f"{k} {v * 1e15:.1f} fF" for k, v in wires.items()
+                                                      if k in ("ser", "PAD")))
         jobs = []
         for corner in [c for c in a.corners.split(",") if c]:
             lat = sta_latencies(corner)

@@ -10,7 +10,7 @@ Nothing here is committed as layout or waveform: everything is regenerated under
 | routed block (ORFS), its DRC, LVS, STA, gate-level sim | `python -m flintmux.block` | flow 149 s, DRC 155 s, LVS 22-30 s |
 | transmitter top: assembly, kit DRC of the merged GDS, kit LVS of the core | `python -m flintmux.block.transmitter` | assembly 1 s, DRC 217 s, LVS 29 s |
 | clock path: matched delays in place, control that centres the final stage | `python -m bench.tx_clock --periods typ=0.6,slow=1.3,fast=0.5` | < 5 s |
-| PRBS7 eye at the termination (extracted) | `python -m bench.tx_eye --corners typ,slow --rates R` | see below: minutes per ns |
+| PRBS7 eye at the termination (extracted) | `python -m bench.tx_eye --corners typ --rates 2 --periods 1` (one point; `--report` rewrites the .toml) | extraction ~90 s, then 5-11 min per point on one core |
 | the checks in `make check` | `pytest tests/test_block.py tests/test_transmitter.py` | see "CI" |
 
 ## The block (changed for this issue)
@@ -133,15 +133,16 @@ after a whole-bit alignment by correlation; "periods 0.25" = the first 32 bits o
 | typ | 3 | 51 | 0.70 | shut: PAD stuck | - | 20 | - | - | 4.15 (0.09 / 0.00 / 4.05 / 0.00) | 441 |
 | slow | 1 | 32 | 1.00 | 0.94 (938) | 762 | 0 | 48.5 | -16.2 | 9.63 (0.85 / 2.34 / 6.43 / 0.01) | 381 |
 | slow | 1.25 | 32 | 0.88 | **0.88** (700) | 762 | 0 | 86.4 | +39.7 | 7.89 (0.84 / 1.94 / 5.10 / 0.01) | 306 |
-SLOW15
+| slow | 1.5 | 32 | 0.83 | shut: PAD stuck | - | 10 | - | - | 6.26 (0.44 / 0.00 / 5.82 / 0.00) | 411 |
 
-- **Maximum rate at eye width >= 0.7 UI: 2 Gb/s typ (full PRBS7 period), SLOWMAX slow (32 bits).**
+- **Maximum rate at eye width >= 0.7 UI: 2 Gb/s typ (full PRBS7 period), 1.25 Gb/s slow (32 bits; 1.5 Gb/s shut).**
   Goals 8 / 5 Gb/s: not met (reports/unmet.toml). At 2.5 and 3 Gb/s typ the serial path stops: PAD
   sits at 0.19 V and the driver draws nothing (the block's own supply falls to 0.1-0.2 pJ/bit: nothing
   toggles after the delay cells). A block-only run at 3 Gb/s showed why: ck_final made one transition
   and stopped, and the divider never toggled (the delay cells do not pass a 333 ps clock pulse, above).
-  So the rate is set by the matched clock path's delay cells, well below the block's STA limit
-  (3.52 Gb/s typ) and the serialisers' own eye limits (reports/eye.md).
+  At 1.5 Gb/s slow the same (PAD stuck, driver 0). So the rate is set by the matched clock path's
+  delay cells, below the block's STA limits (3.52 Gb/s typ, 1.54 Gb/s slow) and the serialisers' own
+  eye limits (reports/eye.md).
 - **Energy per bit** at 2 Gb/s typ: **7.35 pJ/bit** for the whole transmitter (goal <= 2 pJ/bit, not
   met): termination 3.74 (its static VDD / 200 ohm = 7.2 mW while both halves are on is 3.6 pJ/bit at
   2 Gb/s), driver 2.53 (into the termination), block 1.07 (clock path, serialisers, word registers,
@@ -160,6 +161,11 @@ SLOW15
 ## CI (make check)
 
 tests/test_transmitter.py reuses the session's tx4 flow (the `tx4` fixture moved from
-tests/test_block.py to tests/conftest.py): assembly, merged DRC, core LVS, the schematic's provenance,
-and the cut ser wire failing LVS. The extracted eye point per corner is **not** in it: no eye opens yet,
-and one point costs 10-25 min on 2 cores. Cost measured below.
+tests/test_block.py to tests/conftest.py, so the block is routed once): assembly, merged DRC (pad +
+core), core LVS, the schematic's provenance, the cut ser wire failing LVS, and one extracted eye point
+per corner (typ 2 Gb/s and slow 1.25 Gb/s, 32 PRBS7 bits each, the two in parallel), each required to
+have no bit error, width >= 0.7 UI, and width / height / energy within 0.05 UI / 10 % / 10 % of
+reports/tx4_transmitter.toml (the runs are deterministic: the typ point re-ran to the same 460.9 ps,
+785 mV, 7305.2 fJ/bit).
+
+CI_COST
