@@ -168,4 +168,22 @@ have no bit error, width >= 0.7 UI, and width / height / energy within 0.05 UI /
 reports/tx4_transmitter.toml (the runs are deterministic: the typ point re-ran to the same 460.9 ps,
 785 mV, 7305.2 fJ/bit).
 
-CI_COST
+**Cost, measured** (`taskset -c 2,3 pytest tests/test_block.py tests/test_transmitter.py`, 2 cores, the
+other helpers' jobs on other cores): 25 passed in 759 s. tests/test_block.py 263 s (its flow fixture,
+as before this issue); **tests/test_transmitter.py 484 s**: assembly + merged DRC + core LVS 113 s, the
+cut-wire LVS 14 s, extraction of block and slices + STA latencies + the two eye points in parallel
+357 s. So the transmitter adds ~8 min to `make check` on 2 cores (35-39 min before: ~43-47 min expected;
+the whole CI was not re-run on a clean clone). A second, earlier run without the eye points: 155 s.
+
+## Not done / open
+
+- The 8:1 tree (phase 2): not started.
+- The goals: 8 / 5 Gb/s at the termination and 2 pJ/bit are not met (reports/unmet.toml). The first
+  lever is the clock path: the delay cells must pass the serial clock (a delay cell with more, shorter
+  stages, or the matched delay placed on the divided clock), and the delay cells' Liberty should carry
+  a min_pulse_width on A so that STA sees it.
+- The slow max rate is measured on 32 PRBS7 bits, typ's on the full 127; the fast corner has STA and
+  the centring control only, no eye.
+- The centring control is computed from STA (Liberty points 0.40 / 0.70 / 1.00 VDD and the extracted
+  delay curve), and the eye runs use it; no sweep of the control in SPICE was run.
+- The coupling between block, slices and the top's wires is not extracted (separate extractions).
