@@ -32,6 +32,8 @@ S=0, A1=0; A1 -> X with A0=0, S=1), rise and fall; serialisers: CK -> Y launchin
 slot (rising CK) and the D1 slot (falling CK), rise and fall, and D0 - D1 per sample.
 
 Point: 50 ps input slew (20-80 %, the datasheet's), load 10 fF x drive (core.drive_factor).
+The switching input is driven as in the Liberty: the kit buf_1 output stage, calibrated on the
+nominal section into the pin (core.Characterizer.calibrate); the draws vary its devices too.
 The same transient runs once on the nominal section first (the nominal delay, beside the
 mean). Output: reports/mc.toml (data, read by the datasheets) and reports/mc.md (table)
 with --commit, else build/mc/; per-sample figures in build/mc/<cell>/<corner>/samples.csv.
@@ -237,7 +239,7 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
              netlist: Path | None = None) -> dict:
     """Monte Carlo of every arc of `spec` at `corner` (full name) under `mode`: one ngspice
     process for the draws, one for the nominal point. Returns the figures (seconds)."""
-    from flintmux.char.core import Characterizer, Ngspice, drive_factor, prepare
+    from flintmux.char.core import Characterizer, Ngspice, SeqCharacterizer, drive_factor, prepare
     if samples < 2:
         raise ValueError(f"samples must be >= 2 (got {samples})")
     root = (root or mc_root()).resolve()      # Magic needs absolute paths
@@ -254,12 +256,19 @@ def run_cell(spec, corner: str, mode: str, samples: int, seed: int, root: Path |
     # nominal point (and the window estimate for the draws)
     ch, ng = open_(model_lines("nominal", corner), "nominal")
     try:
+        # the input as in the Liberty (issue 15): the kit buf_1 output stage as an active driver,
+        # calibrated on the nominal models into the pin's capacitance for SLEW_NS; the draws
+        # keep these multipliers, so the driver's devices vary with the draw as a real gate's do
+        caps = (SeqCharacterizer(ch) if spec.sequential else ch).pin_caps(ng)
+        ch.calibrate(caps, [SLEW_NS])
+        cal = dict(ch.cal)
         # twice: the first sizes the window and step limit that the second and every draw use
         est = _estimate(measure(ch, ng, {}))
         nom = measure(ch, ng, est)
     finally:
         ng.close()
     ch, ng = open_(model_lines(mode, corner), "draws")
+    ch.cal.update(cal)
     rows = []
     try:
         ng.cmd(f"setseed {int(seed)}", "reset")        # the first draw: after the seed
