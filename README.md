@@ -98,7 +98,7 @@ it passed the 333 tests that read Liberty (test_liberty_conventions, test_sta_re
 test_verilog, test_datasheet, test_unmet, test_char_compare, test_views) and gave the same
 groups, attributes and strings for our library file. Why not: it parses 8x slower (the kit's
 1.7 MB `sg13g2_stdcell_typ_1p20V_25C.lib`: 2.26 s against 0.27 s; our library 0.38 s against
-0.04 s; those 216 tests 38 s against 29 s), and the kit's file is parsed in many processes
+0.04 s; those 216 tests 38 s against 29 s, one shared core), and the kit's file is parsed in many processes
 of a CI run (datasheets, unmet goals, benches, crossviews); it would replace only the
 70-line tokenizer and grouping (the table, lookup and arc helpers stay ours); it brings
 `sympy` and `lark` into the pinned set; and it is GPL-3.0-or-later. It is therefore not in
