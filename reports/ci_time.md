@@ -74,7 +74,7 @@ by 191 s: the goal (<= 30 min) is not met** (row in reports/unmet.toml).
 
 Reading: every time above is wall time beside the background characterization, so a test
 that runs while it runs pays for it. The cuts show where they apply (the two cell DRC
-batches 461 -> 195 s, the block flow 685 -> 522 s), but the characterization ran 563 s longer,
+batches 461 -> 195 s, the block flow 685 -> 522 s), but the characterization ran 563 s longer in this run,
 so everything after minute ~30 (the eye bench: 64 -> 242 s, its 2 ngspice now beside the
 characterization's 2 instead of alone) shared the cores with it. The sum of test times rose
 2387 -> 2582 s.
