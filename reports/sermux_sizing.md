@@ -260,7 +260,9 @@ maxima: x1 typ 7 Gb/s DDJ 29.9 / |DCD| 3.8 ps where the kit is shut, slow 4 Gb/s
 the kit's 128.0 / 54.9; x2 typ 6.5 Gb/s 29.5 / 12.0 against 102.5 / 43.5, slow 4 Gb/s 41.1 / 17.2.
 CK pin: mean over the side states of a charge measurement (flintmux.char, typ; 36-41 fF with the
 latch states, since the clock gates' Miller charge depends on the stored bits); the library cell
-has the CK input buffer in front (26.07 fF flat).
+has the CK input buffer in front (26.07 fF flat). The eye bench's fJ/bit excludes the CK driver;
+its share, C V^2 per two bits, is about 28 fJ/bit here against 19, so cell plus CK driver is still
+about 71 against 180 fJ/bit.
 
 40 fF + inv_2 (maximum rate typ / slow; 4 Gb/s typ eye width and DDJ):
 
