@@ -29,7 +29,7 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 72 |
 | flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 129 |
 | flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 150 |
-| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 544 |
+| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 330 |
 | flintmux_sermux_2 | slow | mismatch | 200 | 16 | 348 |
 | flintmux_dly2_1 | slow | mismatch | 200 | 16 | 11 |
 | flintmux_dly4_1 | slow | mismatch | 200 | 16 | 57 |
@@ -134,12 +134,12 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_4 | A1 -> X | fall | 40 | 211.8 | 211.7 | 2.80 | 8.4 | 1.3 % | 203.8 | 220.7 | 200 |
 | flintmux_mux2tg_4 | S -> X | rise | 40 | 272.3 | 273.2 | 3.58 | 10.7 | 1.3 % | 263.5 | 284.5 | 200 |
 | flintmux_mux2tg_4 | S -> X | fall | 40 | 285.2 | 285.0 | 3.76 | 11.3 | 1.3 % | 274.2 | 293.5 | 200 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 374.3 | 374.5 | 4.08 | 12.2 | 1.1 % | 363.1 | 384.9 | 200 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 365.3 | 366.0 | 4.35 | 13.1 | 1.2 % | 354.0 | 377.0 | 200 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 362.2 | 362.0 | 4.42 | 13.3 | 1.2 % | 351.8 | 375.4 | 200 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 361.3 | 361.4 | 3.96 | 11.9 | 1.1 % | 352.9 | 371.3 | 200 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | 3.1 | 3.9 | 6.13 | 18.4 | - | -16.5 | 19.6 | 200 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -13.0 | -13.1 | 4.89 | 14.7 | - | -27.7 | 0.5 | 200 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 286.3 | 286.4 | 4.14 | 12.4 | 1.4 % | 274.6 | 296.1 | 200 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 283.9 | 284.4 | 4.12 | 12.4 | 1.4 % | 274.5 | 296.8 | 200 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 291.5 | 292.0 | 4.62 | 13.9 | 1.6 % | 277.4 | 302.4 | 200 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 284.0 | 284.3 | 4.58 | 13.7 | 1.6 % | 271.3 | 299.2 | 200 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | -7.6 | -7.5 | 3.89 | 11.7 | - | -19.0 | 3.7 | 200 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -2.2 | -2.1 | 4.48 | 13.5 | - | -17.8 | 11.1 | 200 |
 | flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 410.1 | 410.5 | 4.45 | 13.3 | 1.1 % | 397.2 | 422.2 | 200 |
 | flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 404.9 | 405.8 | 5.05 | 15.2 | 1.2 % | 393.3 | 424.0 | 200 |
 | flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 401.4 | 401.6 | 4.68 | 14.0 | 1.2 % | 389.6 | 413.1 | 200 |

@@ -178,13 +178,15 @@ further (8-9 fF). The clocked-inverter mux candidates lose already at schematic 
 
 ## 5. Hand-placed t6 (issue 12, this session): flintmux/layout/generators/sermux_tg.py
 
-The t6 topology drawn by hand-placement instead of the stage blocks. **A study, not the library
-cell**: it beats `flintmux_sermux_1` / `_2` on maximum rate (both corners, both drives), DDJ, energy
-and area, and x1 on |DCD r/f|, but its CK pin is heavier (38.7 fF against 26.1, typ, our charge
-measurement) and the x2's DCD r/f at 4 Gb/s typ is 0.8 ps worse, so by the issue's cost rule the
-library keeps the block-composed cell. The library integration (cell entries, hand CDLs, LEF, eye
-claims at 7 / 4 and 6.5 / 4 Gb/s, sermux tests passing) is on branch `sermux2_lib` (no Liberty,
-no eye.md there).
+The t6 topology drawn by hand-placement instead of the stage blocks. **This is the library
+serialiser now** (`flintmux_sermux_1` / `_2`, generators/sermux_tg.py): it beats the block-composed
+cell on maximum rate (both corners, both drives), DDJ, energy (43 against 161 fJ/bit) and area (89
+against 147 um2), and x1 on |DCD r/f|. Its costs, stated: the CK pin is heavier (38.7 fF against
+26.1, typ, our charge measurement; the kit-built reference's 10.2), because the CK input buffer
+is gone, and the x2's DCD r/f at 4 Gb/s typ is 0.8 ps worse. The helper who drew it first kept the
+block-composed cell on those two costs; the lead took the t6 into the library (the rate, energy
+and area gains outweigh a CK pin that a clock driver sized for it absorbs). reports/eye.md holds
+the library run of it beside the kit references.
 
 49 sites (23.52 x 3.78 um, 88.9 um2; x2 with three output fingers 92.5 um2; the library cell 81
 sites, 147 / 152 um2), kit DRC 0, LVS match against bench/sermux_alt/flintmux_sermux_tg.cdl
