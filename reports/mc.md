@@ -12,143 +12,143 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 
 | cell | corner | mode | samples | seed | seconds |
 |---|---|---|---|---|---|
-| flintmux_mux2ti_1 | typ | process+mismatch | 300 | 16 | 125 |
-| flintmux_mux2ti_2 | typ | process+mismatch | 300 | 16 | 109 |
-| flintmux_mux2ti_4 | typ | process+mismatch | 300 | 16 | 177 |
-| flintmux_mux2tg_1 | typ | process+mismatch | 300 | 16 | 91 |
-| flintmux_mux2tg_2 | typ | process+mismatch | 300 | 16 | 151 |
-| flintmux_mux2tg_4 | typ | process+mismatch | 300 | 16 | 257 |
-| flintmux_sermux_1 | typ | process+mismatch | 300 | 16 | 1187 |
-| flintmux_sermux_2 | typ | process+mismatch | 300 | 16 | 676 |
-| flintmux_dly2_1 | typ | process+mismatch | 300 | 16 | 13 |
-| flintmux_dly4_1 | typ | process+mismatch | 300 | 16 | 63 |
-| flintmux_dly8_1 | typ | process+mismatch | 300 | 16 | 170 |
-| flintmux_mux2ti_1 | slow | mismatch | 200 | 16 | 62 |
-| flintmux_mux2ti_2 | slow | mismatch | 200 | 16 | 72 |
-| flintmux_mux2ti_4 | slow | mismatch | 200 | 16 | 152 |
-| flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 72 |
-| flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 129 |
-| flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 150 |
+| flintmux_mux2ti_1 | typ | process+mismatch | 300 | 16 | 118 |
+| flintmux_mux2ti_2 | typ | process+mismatch | 300 | 16 | 91 |
+| flintmux_mux2ti_4 | typ | process+mismatch | 300 | 16 | 103 |
+| flintmux_mux2tg_1 | typ | process+mismatch | 300 | 16 | 113 |
+| flintmux_mux2tg_2 | typ | process+mismatch | 300 | 16 | 132 |
+| flintmux_mux2tg_4 | typ | process+mismatch | 300 | 16 | 173 |
+| flintmux_sermux_1 | typ | process+mismatch | 300 | 16 | 605 |
+| flintmux_sermux_2 | typ | process+mismatch | 300 | 16 | 563 |
+| flintmux_dly2_1 | typ | process+mismatch | 300 | 16 | 25 |
+| flintmux_dly4_1 | typ | process+mismatch | 300 | 16 | 48 |
+| flintmux_dly8_1 | typ | process+mismatch | 300 | 16 | 97 |
+| flintmux_mux2ti_1 | slow | mismatch | 200 | 16 | 52 |
+| flintmux_mux2ti_2 | slow | mismatch | 200 | 16 | 56 |
+| flintmux_mux2ti_4 | slow | mismatch | 200 | 16 | 67 |
+| flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 70 |
+| flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 80 |
+| flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 103 |
 | flintmux_sermux_1 | slow | mismatch | 200 | 16 | 330 |
-| flintmux_sermux_2 | slow | mismatch | 200 | 16 | 348 |
-| flintmux_dly2_1 | slow | mismatch | 200 | 16 | 11 |
-| flintmux_dly4_1 | slow | mismatch | 200 | 16 | 57 |
-| flintmux_dly8_1 | slow | mismatch | 200 | 16 | 55 |
+| flintmux_sermux_2 | slow | mismatch | 200 | 16 | 359 |
+| flintmux_dly2_1 | slow | mismatch | 200 | 16 | 17 |
+| flintmux_dly4_1 | slow | mismatch | 200 | 16 | 30 |
+| flintmux_dly8_1 | slow | mismatch | 200 | 16 | 60 |
 
 ## typ (typ_1p20V_25C, process+mismatch)
 
 | cell | arc | edge | load fF | nominal ps | mean ps | sigma ps | 3-sigma ps | sigma / mean | min ps | max ps | N |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 139.2 | 139.7 | 9.42 | 28.3 | 6.7 % | 116.1 | 168.2 | 300 |
-| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 156.4 | 156.3 | 8.11 | 24.3 | 5.2 % | 135.1 | 180.1 | 300 |
-| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 137.0 | 137.5 | 9.14 | 27.4 | 6.6 % | 113.5 | 168.7 | 300 |
-| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 159.2 | 159.1 | 8.17 | 24.5 | 5.1 % | 139.5 | 188.0 | 300 |
-| flintmux_mux2ti_1 | S -> X | rise | 10 | 116.1 | 116.5 | 6.75 | 20.2 | 5.8 % | 98.3 | 138.7 | 300 |
-| flintmux_mux2ti_1 | S -> X | fall | 10 | 129.6 | 129.6 | 7.37 | 22.1 | 5.7 % | 109.5 | 152.4 | 300 |
-| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 163.8 | 164.7 | 12.30 | 36.9 | 7.5 % | 134.0 | 198.5 | 300 |
-| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 191.6 | 192.0 | 10.30 | 30.9 | 5.4 % | 162.3 | 225.4 | 300 |
-| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 161.6 | 162.3 | 12.01 | 36.0 | 7.4 % | 135.5 | 198.5 | 300 |
-| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 194.5 | 195.0 | 10.65 | 31.9 | 5.5 % | 162.2 | 224.2 | 300 |
-| flintmux_mux2ti_2 | S -> X | rise | 20 | 140.9 | 141.6 | 9.45 | 28.3 | 6.7 % | 121.2 | 171.6 | 300 |
-| flintmux_mux2ti_2 | S -> X | fall | 20 | 162.4 | 163.0 | 9.77 | 29.3 | 6.0 % | 138.5 | 195.6 | 300 |
-| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 213.3 | 216.2 | 17.47 | 52.4 | 8.1 % | 175.3 | 274.8 | 300 |
-| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 261.1 | 262.6 | 15.65 | 47.0 | 6.0 % | 224.9 | 317.9 | 300 |
-| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 211.1 | 214.2 | 17.47 | 52.4 | 8.2 % | 170.8 | 282.7 | 300 |
-| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 264.1 | 266.3 | 15.28 | 45.8 | 5.7 % | 227.9 | 310.3 | 300 |
-| flintmux_mux2ti_4 | S -> X | rise | 40 | 190.9 | 193.6 | 14.93 | 44.8 | 7.7 % | 159.0 | 251.9 | 300 |
-| flintmux_mux2ti_4 | S -> X | fall | 40 | 232.1 | 233.6 | 14.50 | 43.5 | 6.2 % | 197.8 | 282.7 | 300 |
-| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 119.8 | 119.4 | 6.61 | 19.8 | 5.5 % | 102.8 | 141.0 | 300 |
-| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 117.9 | 117.9 | 7.41 | 22.2 | 6.3 % | 101.1 | 149.5 | 300 |
-| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 123.0 | 122.7 | 6.82 | 20.5 | 5.6 % | 105.2 | 144.1 | 300 |
-| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 114.6 | 114.5 | 7.00 | 21.0 | 6.1 % | 98.3 | 145.5 | 300 |
-| flintmux_mux2tg_1 | S -> X | rise | 10 | 156.2 | 156.0 | 9.75 | 29.2 | 6.2 % | 129.4 | 194.7 | 300 |
-| flintmux_mux2tg_1 | S -> X | fall | 10 | 159.5 | 159.4 | 8.86 | 26.6 | 5.6 % | 137.1 | 194.8 | 300 |
-| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 131.7 | 131.6 | 6.86 | 20.6 | 5.2 % | 113.7 | 152.0 | 300 |
-| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 133.8 | 133.8 | 7.42 | 22.3 | 5.6 % | 115.5 | 160.9 | 300 |
-| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 135.2 | 135.4 | 7.16 | 21.5 | 5.3 % | 116.4 | 154.7 | 300 |
-| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 130.6 | 130.7 | 7.19 | 21.6 | 5.5 % | 112.9 | 154.0 | 300 |
-| flintmux_mux2tg_2 | S -> X | rise | 20 | 168.5 | 168.9 | 10.02 | 30.0 | 5.9 % | 142.8 | 198.5 | 300 |
-| flintmux_mux2tg_2 | S -> X | fall | 20 | 175.6 | 175.5 | 8.92 | 26.8 | 5.1 % | 153.1 | 208.9 | 300 |
-| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 140.8 | 141.8 | 8.48 | 25.4 | 6.0 % | 120.2 | 165.6 | 300 |
-| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 145.2 | 146.6 | 9.18 | 27.5 | 6.3 % | 124.7 | 175.7 | 300 |
-| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 143.8 | 144.9 | 8.74 | 26.2 | 6.0 % | 122.9 | 170.3 | 300 |
-| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 140.6 | 141.8 | 8.77 | 26.3 | 6.2 % | 119.9 | 171.1 | 300 |
-| flintmux_mux2tg_4 | S -> X | rise | 40 | 178.5 | 180.1 | 11.76 | 35.3 | 6.5 % | 149.7 | 214.5 | 300 |
-| flintmux_mux2tg_4 | S -> X | fall | 40 | 187.2 | 188.8 | 10.88 | 32.7 | 5.8 % | 163.7 | 222.6 | 300 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 240.5 | 240.8 | 15.44 | 46.3 | 6.4 % | 197.6 | 290.5 | 300 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 233.7 | 234.1 | 13.91 | 41.7 | 5.9 % | 195.9 | 281.0 | 300 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 232.9 | 233.6 | 12.34 | 37.0 | 5.3 % | 200.1 | 273.4 | 300 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 232.6 | 232.8 | 15.84 | 47.5 | 6.8 % | 187.7 | 287.8 | 300 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | 0.8 | 0.5 | 3.86 | 11.6 | - | -9.1 | 11.1 | 300 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -7.9 | -8.0 | 3.17 | 9.5 | - | -17.8 | -0.7 | 300 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 263.2 | 264.1 | 17.21 | 51.6 | 6.5 % | 220.5 | 315.9 | 300 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 258.7 | 259.7 | 14.97 | 44.9 | 5.8 % | 223.0 | 309.5 | 300 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 257.5 | 258.4 | 13.72 | 41.1 | 5.3 % | 225.1 | 299.4 | 300 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 255.3 | 256.1 | 17.59 | 52.8 | 6.9 % | 213.0 | 311.1 | 300 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | 1.2 | 1.3 | 4.32 | 13.0 | - | -9.5 | 12.4 | 300 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -8.0 | -8.0 | 3.58 | 10.7 | - | -18.6 | 2.3 | 300 |
-| flintmux_dly2_1 | A -> X | rise | 10 | 304.5 | 305.6 | 14.46 | 43.4 | 4.7 % | 266.1 | 348.3 | 300 |
-| flintmux_dly2_1 | A -> X | fall | 10 | 426.6 | 428.6 | 19.67 | 59.0 | 4.6 % | 373.3 | 483.2 | 300 |
-| flintmux_dly4_1 | A -> X | rise | 10 | 789.1 | 792.0 | 31.12 | 93.4 | 3.9 % | 707.2 | 895.3 | 300 |
-| flintmux_dly4_1 | A -> X | fall | 10 | 714.0 | 717.5 | 32.87 | 98.6 | 4.6 % | 631.7 | 822.4 | 300 |
-| flintmux_dly8_1 | A -> X | rise | 10 | 1039.5 | 1042.4 | 43.48 | 130.4 | 4.2 % | 941.2 | 1178.3 | 300 |
-| flintmux_dly8_1 | A -> X | fall | 10 | 1030.4 | 1033.2 | 43.83 | 131.5 | 4.2 % | 912.0 | 1175.6 | 300 |
+| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 148.6 | 149.3 | 11.23 | 33.7 | 7.5 % | 124.9 | 182.1 | 300 |
+| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 163.1 | 163.8 | 9.83 | 29.5 | 6.0 % | 138.4 | 195.0 | 300 |
+| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 147.3 | 148.1 | 11.01 | 33.0 | 7.4 % | 120.0 | 179.7 | 300 |
+| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 165.8 | 166.6 | 9.96 | 29.9 | 6.0 % | 138.0 | 194.4 | 300 |
+| flintmux_mux2ti_1 | S -> X | rise | 10 | 131.6 | 132.1 | 8.87 | 26.6 | 6.7 % | 109.3 | 156.8 | 300 |
+| flintmux_mux2ti_1 | S -> X | fall | 10 | 140.6 | 141.3 | 9.92 | 29.8 | 7.0 % | 118.0 | 170.2 | 300 |
+| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 173.6 | 174.8 | 13.94 | 41.8 | 8.0 % | 141.6 | 226.8 | 300 |
+| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 198.3 | 199.3 | 11.76 | 35.3 | 5.9 % | 166.3 | 239.8 | 300 |
+| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 172.0 | 172.9 | 13.12 | 39.4 | 7.6 % | 142.1 | 217.7 | 300 |
+| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 201.2 | 202.0 | 11.92 | 35.8 | 5.9 % | 168.3 | 250.3 | 300 |
+| flintmux_mux2ti_2 | S -> X | rise | 20 | 158.0 | 158.7 | 10.84 | 32.5 | 6.8 % | 131.8 | 198.4 | 300 |
+| flintmux_mux2ti_2 | S -> X | fall | 20 | 173.9 | 175.2 | 12.15 | 36.4 | 6.9 % | 145.2 | 216.6 | 300 |
+| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 223.3 | 225.8 | 19.48 | 58.4 | 8.6 % | 183.9 | 306.7 | 300 |
+| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 267.9 | 269.7 | 17.15 | 51.4 | 6.4 % | 229.1 | 324.1 | 300 |
+| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 221.7 | 224.4 | 19.18 | 57.5 | 8.5 % | 182.9 | 296.2 | 300 |
+| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 270.9 | 272.5 | 17.14 | 51.4 | 6.3 % | 233.8 | 329.7 | 300 |
+| flintmux_mux2ti_4 | S -> X | rise | 40 | 208.4 | 210.9 | 16.83 | 50.5 | 8.0 % | 173.6 | 279.1 | 300 |
+| flintmux_mux2ti_4 | S -> X | fall | 40 | 243.8 | 245.7 | 16.66 | 50.0 | 6.8 % | 205.8 | 299.7 | 300 |
+| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 146.9 | 146.9 | 9.98 | 29.9 | 6.8 % | 121.7 | 181.3 | 300 |
+| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 144.9 | 145.0 | 10.17 | 30.5 | 7.0 % | 120.1 | 180.9 | 300 |
+| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 150.8 | 150.8 | 9.99 | 30.0 | 6.6 % | 124.7 | 187.2 | 300 |
+| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 141.9 | 142.0 | 10.04 | 30.1 | 7.1 % | 117.9 | 179.2 | 300 |
+| flintmux_mux2tg_1 | S -> X | rise | 10 | 163.9 | 164.1 | 9.98 | 29.9 | 6.1 % | 137.3 | 195.6 | 300 |
+| flintmux_mux2tg_1 | S -> X | fall | 10 | 164.5 | 164.6 | 10.15 | 30.4 | 6.2 % | 139.8 | 200.6 | 300 |
+| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 162.5 | 163.2 | 11.90 | 35.7 | 7.3 % | 131.6 | 199.5 | 300 |
+| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 163.4 | 164.4 | 11.85 | 35.5 | 7.2 % | 133.8 | 198.4 | 300 |
+| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 166.8 | 167.4 | 11.93 | 35.8 | 7.1 % | 135.9 | 200.5 | 300 |
+| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 160.4 | 161.2 | 11.64 | 34.9 | 7.2 % | 131.7 | 193.6 | 300 |
+| flintmux_mux2tg_2 | S -> X | rise | 20 | 176.3 | 177.0 | 11.79 | 35.4 | 6.7 % | 147.7 | 209.7 | 300 |
+| flintmux_mux2tg_2 | S -> X | fall | 20 | 180.6 | 181.7 | 11.71 | 35.1 | 6.4 % | 149.5 | 216.0 | 300 |
+| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 175.0 | 176.2 | 13.34 | 40.0 | 7.6 % | 141.1 | 222.2 | 300 |
+| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 179.0 | 180.7 | 13.89 | 41.7 | 7.7 % | 148.1 | 234.9 | 300 |
+| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 178.7 | 179.8 | 13.50 | 40.5 | 7.5 % | 145.1 | 226.6 | 300 |
+| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 174.7 | 176.4 | 13.59 | 40.8 | 7.7 % | 144.8 | 228.9 | 300 |
+| flintmux_mux2tg_4 | S -> X | rise | 40 | 186.8 | 188.3 | 13.23 | 39.7 | 7.0 % | 154.2 | 234.7 | 300 |
+| flintmux_mux2tg_4 | S -> X | fall | 40 | 192.5 | 194.1 | 13.28 | 39.8 | 6.8 % | 164.7 | 244.6 | 300 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 187.5 | 188.0 | 12.53 | 37.6 | 6.7 % | 155.6 | 237.5 | 300 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 185.1 | 185.3 | 12.81 | 38.4 | 6.9 % | 150.2 | 230.9 | 300 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 192.9 | 193.5 | 13.84 | 41.5 | 7.2 % | 159.8 | 242.5 | 300 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 188.4 | 188.7 | 12.84 | 38.5 | 6.8 % | 152.1 | 237.2 | 300 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | -7.8 | -8.2 | 3.06 | 9.2 | - | -17.1 | 0.0 | 300 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | 0.8 | 0.7 | 2.63 | 7.9 | - | -6.3 | 8.0 | 300 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 208.8 | 210.0 | 12.67 | 38.0 | 6.0 % | 179.5 | 253.3 | 300 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 203.9 | 204.7 | 12.82 | 38.5 | 6.3 % | 174.3 | 247.1 | 300 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 211.9 | 213.1 | 14.24 | 42.7 | 6.7 % | 180.4 | 259.8 | 300 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 209.8 | 210.9 | 12.93 | 38.8 | 6.1 % | 179.9 | 252.9 | 300 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | -8.0 | -8.4 | 3.19 | 9.6 | - | -24.3 | -0.7 | 300 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | 1.0 | 0.9 | 2.85 | 8.6 | - | -13.4 | 7.5 | 300 |
+| flintmux_dly2_1 | A -> X | rise | 10 | 314.6 | 315.0 | 16.13 | 48.4 | 5.1 % | 271.6 | 377.3 | 300 |
+| flintmux_dly2_1 | A -> X | fall | 10 | 433.8 | 434.6 | 22.05 | 66.2 | 5.1 % | 382.3 | 509.2 | 300 |
+| flintmux_dly4_1 | A -> X | rise | 10 | 798.8 | 797.8 | 31.05 | 93.1 | 3.9 % | 715.1 | 924.7 | 300 |
+| flintmux_dly4_1 | A -> X | fall | 10 | 720.5 | 719.9 | 33.85 | 101.6 | 4.7 % | 639.8 | 851.4 | 300 |
+| flintmux_dly8_1 | A -> X | rise | 10 | 1049.7 | 1057.8 | 46.93 | 140.8 | 4.4 % | 945.1 | 1195.1 | 300 |
+| flintmux_dly8_1 | A -> X | fall | 10 | 1036.9 | 1043.5 | 47.95 | 143.8 | 4.6 % | 923.8 | 1203.5 | 300 |
 
 ## slow (slow_1p08V_125C, mismatch)
 
 | cell | arc | edge | load fF | nominal ps | mean ps | sigma ps | 3-sigma ps | sigma / mean | min ps | max ps | N |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 214.6 | 214.6 | 4.80 | 14.4 | 2.2 % | 203.9 | 229.6 | 200 |
-| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 237.9 | 238.3 | 4.42 | 13.3 | 1.9 % | 223.5 | 252.5 | 200 |
-| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 211.0 | 211.2 | 5.00 | 15.0 | 2.4 % | 199.6 | 223.9 | 200 |
-| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 242.9 | 243.8 | 4.99 | 15.0 | 2.0 % | 230.2 | 258.1 | 200 |
-| flintmux_mux2ti_1 | S -> X | rise | 10 | 177.1 | 177.1 | 4.05 | 12.1 | 2.3 % | 165.2 | 189.0 | 200 |
-| flintmux_mux2ti_1 | S -> X | fall | 10 | 197.0 | 197.5 | 3.93 | 11.8 | 2.0 % | 187.3 | 210.1 | 200 |
-| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 254.2 | 255.2 | 5.95 | 17.9 | 2.3 % | 240.0 | 273.2 | 200 |
-| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 291.2 | 291.0 | 5.01 | 15.0 | 1.7 % | 276.0 | 306.5 | 200 |
-| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 250.6 | 250.9 | 5.52 | 16.6 | 2.2 % | 237.7 | 266.4 | 200 |
-| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 296.3 | 297.0 | 5.00 | 15.0 | 1.7 % | 281.8 | 308.4 | 200 |
-| flintmux_mux2ti_2 | S -> X | rise | 20 | 217.1 | 217.4 | 4.65 | 14.0 | 2.1 % | 205.4 | 229.6 | 200 |
-| flintmux_mux2ti_2 | S -> X | fall | 20 | 247.1 | 247.2 | 3.92 | 11.8 | 1.6 % | 235.9 | 257.8 | 200 |
-| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 334.3 | 335.2 | 7.86 | 23.6 | 2.3 % | 316.4 | 365.5 | 200 |
-| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 397.4 | 398.4 | 6.79 | 20.4 | 1.7 % | 381.3 | 414.9 | 200 |
-| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 330.8 | 330.7 | 7.30 | 21.9 | 2.2 % | 313.6 | 349.4 | 200 |
-| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 402.6 | 403.5 | 6.93 | 20.8 | 1.7 % | 385.4 | 419.4 | 200 |
-| flintmux_mux2ti_4 | S -> X | rise | 40 | 298.0 | 297.8 | 6.68 | 20.0 | 2.2 % | 282.9 | 316.8 | 200 |
-| flintmux_mux2ti_4 | S -> X | fall | 40 | 352.9 | 353.8 | 6.10 | 18.3 | 1.7 % | 339.5 | 369.4 | 200 |
-| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 179.4 | 179.2 | 2.97 | 8.9 | 1.7 % | 171.2 | 187.0 | 200 |
-| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 179.3 | 179.7 | 3.43 | 10.3 | 1.9 % | 170.0 | 188.5 | 200 |
-| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 185.4 | 185.2 | 3.06 | 9.2 | 1.7 % | 175.9 | 195.4 | 200 |
-| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 172.7 | 173.1 | 3.38 | 10.1 | 2.0 % | 163.2 | 181.3 | 200 |
-| flintmux_mux2tg_1 | S -> X | rise | 10 | 238.2 | 238.1 | 4.04 | 12.1 | 1.7 % | 226.0 | 251.8 | 200 |
-| flintmux_mux2tg_1 | S -> X | fall | 10 | 243.8 | 244.4 | 4.00 | 12.0 | 1.6 % | 235.1 | 253.0 | 200 |
-| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 198.2 | 198.6 | 3.59 | 10.8 | 1.8 % | 190.1 | 209.1 | 200 |
-| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 203.0 | 203.4 | 3.45 | 10.3 | 1.7 % | 194.0 | 211.8 | 200 |
-| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 204.8 | 204.9 | 3.81 | 11.4 | 1.9 % | 196.4 | 216.0 | 200 |
-| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 196.6 | 196.9 | 3.28 | 9.8 | 1.7 % | 188.8 | 205.4 | 200 |
-| flintmux_mux2tg_2 | S -> X | rise | 20 | 257.6 | 257.5 | 4.39 | 13.2 | 1.7 % | 247.4 | 272.3 | 200 |
-| flintmux_mux2tg_2 | S -> X | fall | 20 | 268.0 | 268.3 | 4.11 | 12.3 | 1.5 % | 258.6 | 280.4 | 200 |
-| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 212.2 | 212.7 | 3.43 | 10.3 | 1.6 % | 203.4 | 222.9 | 200 |
-| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 220.5 | 220.5 | 3.03 | 9.1 | 1.4 % | 213.3 | 227.2 | 200 |
-| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 217.9 | 218.5 | 3.08 | 9.2 | 1.4 % | 211.5 | 229.8 | 200 |
-| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 211.8 | 211.7 | 2.80 | 8.4 | 1.3 % | 203.8 | 220.7 | 200 |
-| flintmux_mux2tg_4 | S -> X | rise | 40 | 272.3 | 273.2 | 3.58 | 10.7 | 1.3 % | 263.5 | 284.5 | 200 |
-| flintmux_mux2tg_4 | S -> X | fall | 40 | 285.2 | 285.0 | 3.76 | 11.3 | 1.3 % | 274.2 | 293.5 | 200 |
+| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 224.5 | 224.9 | 4.92 | 14.7 | 2.2 % | 213.6 | 237.7 | 200 |
+| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 244.7 | 244.8 | 4.39 | 13.2 | 1.8 % | 230.7 | 261.7 | 200 |
+| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 221.9 | 222.3 | 4.86 | 14.6 | 2.2 % | 209.7 | 234.7 | 200 |
+| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 249.6 | 250.4 | 4.67 | 14.0 | 1.9 % | 239.8 | 263.3 | 200 |
+| flintmux_mux2ti_1 | S -> X | rise | 10 | 193.2 | 193.7 | 4.16 | 12.5 | 2.1 % | 183.3 | 205.3 | 200 |
+| flintmux_mux2ti_1 | S -> X | fall | 10 | 207.9 | 208.1 | 4.07 | 12.2 | 2.0 % | 198.2 | 224.3 | 200 |
+| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 264.2 | 265.6 | 6.12 | 18.4 | 2.3 % | 250.0 | 285.3 | 200 |
+| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 298.0 | 297.8 | 4.94 | 14.8 | 1.7 % | 284.7 | 311.3 | 200 |
+| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 261.5 | 262.1 | 6.11 | 18.3 | 2.3 % | 247.6 | 280.2 | 200 |
+| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 302.9 | 302.9 | 5.25 | 15.8 | 1.7 % | 289.0 | 317.5 | 200 |
+| flintmux_mux2ti_2 | S -> X | rise | 20 | 234.0 | 234.4 | 5.57 | 16.7 | 2.4 % | 222.8 | 253.6 | 200 |
+| flintmux_mux2ti_2 | S -> X | fall | 20 | 258.2 | 258.2 | 4.24 | 12.7 | 1.6 % | 244.2 | 270.6 | 200 |
+| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 344.8 | 345.7 | 7.88 | 23.7 | 2.3 % | 326.1 | 366.9 | 200 |
+| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 404.3 | 403.9 | 6.27 | 18.8 | 1.6 % | 390.3 | 420.7 | 200 |
+| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 342.0 | 342.6 | 7.75 | 23.2 | 2.3 % | 322.3 | 362.0 | 200 |
+| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 409.4 | 409.2 | 7.27 | 21.8 | 1.8 % | 392.9 | 427.8 | 200 |
+| flintmux_mux2ti_4 | S -> X | rise | 40 | 314.8 | 315.6 | 7.40 | 22.2 | 2.3 % | 295.7 | 337.5 | 200 |
+| flintmux_mux2ti_4 | S -> X | fall | 40 | 363.8 | 363.3 | 5.72 | 17.2 | 1.6 % | 351.2 | 378.7 | 200 |
+| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 212.5 | 212.4 | 4.13 | 12.4 | 1.9 % | 200.0 | 224.9 | 200 |
+| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 208.3 | 208.7 | 4.12 | 12.4 | 2.0 % | 197.6 | 219.3 | 200 |
+| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 218.9 | 218.8 | 4.13 | 12.4 | 1.9 % | 207.0 | 229.6 | 200 |
+| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 202.3 | 202.8 | 4.17 | 12.5 | 2.1 % | 189.5 | 214.1 | 200 |
+| flintmux_mux2tg_1 | S -> X | rise | 10 | 248.3 | 248.5 | 4.21 | 12.6 | 1.7 % | 236.5 | 260.4 | 200 |
+| flintmux_mux2tg_1 | S -> X | fall | 10 | 249.9 | 250.0 | 4.24 | 12.7 | 1.7 % | 237.7 | 258.9 | 200 |
+| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 234.5 | 235.0 | 4.45 | 13.4 | 1.9 % | 223.9 | 246.3 | 200 |
+| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 234.1 | 234.4 | 4.02 | 12.1 | 1.7 % | 224.4 | 245.5 | 200 |
+| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 241.4 | 242.0 | 4.81 | 14.4 | 2.0 % | 230.7 | 255.8 | 200 |
+| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 228.1 | 228.3 | 4.04 | 12.1 | 1.8 % | 217.5 | 244.6 | 200 |
+| flintmux_mux2tg_2 | S -> X | rise | 20 | 267.6 | 267.9 | 4.32 | 13.0 | 1.6 % | 257.7 | 279.5 | 200 |
+| flintmux_mux2tg_2 | S -> X | fall | 20 | 274.1 | 274.3 | 4.18 | 12.5 | 1.5 % | 264.0 | 287.0 | 200 |
+| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 252.1 | 252.3 | 4.06 | 12.2 | 1.6 % | 241.8 | 262.8 | 200 |
+| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 255.1 | 255.2 | 3.55 | 10.7 | 1.4 % | 246.1 | 265.4 | 200 |
+| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 258.2 | 258.6 | 4.21 | 12.6 | 1.6 % | 245.7 | 272.0 | 200 |
+| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 247.1 | 247.4 | 3.45 | 10.4 | 1.4 % | 238.8 | 256.5 | 200 |
+| flintmux_mux2tg_4 | S -> X | rise | 40 | 282.8 | 283.0 | 4.32 | 13.0 | 1.5 % | 269.4 | 298.2 | 200 |
+| flintmux_mux2tg_4 | S -> X | fall | 40 | 291.5 | 291.4 | 3.73 | 11.2 | 1.3 % | 282.1 | 302.9 | 200 |
 | flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 286.3 | 286.4 | 4.14 | 12.4 | 1.4 % | 274.6 | 296.1 | 200 |
 | flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 283.9 | 284.4 | 4.12 | 12.4 | 1.4 % | 274.5 | 296.8 | 200 |
 | flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 291.5 | 292.0 | 4.62 | 13.9 | 1.6 % | 277.4 | 302.4 | 200 |
 | flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 284.0 | 284.3 | 4.58 | 13.7 | 1.6 % | 271.3 | 299.2 | 200 |
 | flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | -7.6 | -7.5 | 3.89 | 11.7 | - | -19.0 | 3.7 | 200 |
 | flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -2.2 | -2.1 | 4.48 | 13.5 | - | -17.8 | 11.1 | 200 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 410.1 | 410.5 | 4.45 | 13.3 | 1.1 % | 397.2 | 422.2 | 200 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 404.9 | 405.8 | 5.05 | 15.2 | 1.2 % | 393.3 | 424.0 | 200 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 401.4 | 401.6 | 4.68 | 14.0 | 1.2 % | 389.6 | 413.1 | 200 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 396.9 | 397.2 | 4.58 | 13.7 | 1.2 % | 385.1 | 410.4 | 200 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | 3.5 | 4.2 | 6.11 | 18.3 | - | -10.2 | 20.6 | 200 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -13.2 | -13.3 | 5.37 | 16.1 | - | -27.3 | 3.1 | 200 |
-| flintmux_dly2_1 | A -> X | rise | 10 | 525.9 | 526.4 | 8.99 | 27.0 | 1.7 % | 502.6 | 552.4 | 200 |
-| flintmux_dly2_1 | A -> X | fall | 10 | 663.0 | 662.5 | 8.88 | 26.6 | 1.3 % | 627.1 | 688.3 | 200 |
-| flintmux_dly4_1 | A -> X | rise | 10 | 1260.9 | 1259.6 | 13.23 | 39.7 | 1.0 % | 1228.1 | 1304.4 | 200 |
-| flintmux_dly4_1 | A -> X | fall | 10 | 1162.1 | 1164.7 | 13.52 | 40.6 | 1.2 % | 1130.9 | 1201.7 | 200 |
-| flintmux_dly8_1 | A -> X | rise | 10 | 1674.2 | 1676.2 | 15.78 | 47.3 | 0.9 % | 1636.9 | 1718.4 | 200 |
-| flintmux_dly8_1 | A -> X | fall | 10 | 1658.4 | 1660.7 | 15.29 | 45.9 | 0.9 % | 1625.2 | 1718.3 | 200 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 319.2 | 319.0 | 4.21 | 12.6 | 1.3 % | 307.5 | 330.4 | 200 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 313.6 | 313.7 | 4.89 | 14.7 | 1.6 % | 300.1 | 325.6 | 200 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 321.5 | 321.8 | 5.18 | 15.5 | 1.6 % | 309.1 | 340.5 | 200 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 317.2 | 316.9 | 4.39 | 13.2 | 1.4 % | 307.6 | 330.2 | 200 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | -7.9 | -8.1 | 3.41 | 10.2 | - | -18.8 | 0.1 | 200 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -2.0 | -2.1 | 3.74 | 11.2 | - | -11.8 | 8.1 | 200 |
+| flintmux_dly2_1 | A -> X | rise | 10 | 537.4 | 537.1 | 8.55 | 25.7 | 1.6 % | 511.7 | 559.5 | 200 |
+| flintmux_dly2_1 | A -> X | fall | 10 | 671.2 | 672.3 | 9.04 | 27.1 | 1.3 % | 650.1 | 700.6 | 200 |
+| flintmux_dly4_1 | A -> X | rise | 10 | 1272.9 | 1273.8 | 14.69 | 44.1 | 1.2 % | 1231.8 | 1320.3 | 200 |
+| flintmux_dly4_1 | A -> X | fall | 10 | 1169.5 | 1169.8 | 12.74 | 38.2 | 1.1 % | 1140.7 | 1201.7 | 200 |
+| flintmux_dly8_1 | A -> X | rise | 10 | 1686.5 | 1689.9 | 15.34 | 46.0 | 0.9 % | 1652.0 | 1728.4 | 200 |
+| flintmux_dly8_1 | A -> X | fall | 10 | 1665.7 | 1667.2 | 14.27 | 42.8 | 0.9 % | 1622.3 | 1714.5 | 200 |
