@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4002, 0.4183, 0.4627, 0.5427, 0.702, 0.9651", \
-            "0.4099, 0.4281, 0.4725, 0.5529, 0.7137, 0.9755", \
-            "0.4533, 0.4715, 0.5159, 0.5962, 0.7562, 1.018", \
-            "0.5755, 0.5936, 0.638, 0.7183, 0.8782, 1.14", \
-            "0.6905, 0.7087, 0.7531, 0.8333, 0.9931, 1.255" \
+            "0.4022, 0.4203, 0.4647, 0.5446, 0.7036, 0.9666", \
+            "0.4117, 0.4299, 0.4742, 0.5547, 0.7152, 0.9771", \
+            "0.4628, 0.481, 0.5253, 0.6055, 0.7655, 1.027", \
+            "0.6768, 0.6949, 0.7393, 0.8195, 0.9792, 1.241", \
+            "0.9254, 0.9435, 0.988, 1.068, 1.228, 1.49" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04653, 0.05854, 0.09311, 0.1818, 0.4032, 0.7852", \
-            "0.0466, 0.05859, 0.09321, 0.1822, 0.4035, 0.7852", \
-            "0.04663, 0.0586, 0.09322, 0.1822, 0.4035, 0.7853", \
-            "0.04666, 0.05861, 0.09335, 0.1821, 0.4035, 0.7852", \
-            "0.04683, 0.0588, 0.09346, 0.1823, 0.4034, 0.7852" \
+            "0.04653, 0.05853, 0.09312, 0.1818, 0.4031, 0.7851", \
+            "0.04661, 0.05856, 0.0933, 0.1822, 0.4035, 0.7853", \
+            "0.04659, 0.05856, 0.09314, 0.1821, 0.4033, 0.7852", \
+            "0.04686, 0.05879, 0.09355, 0.1824, 0.4036, 0.7853", \
+            "0.04735, 0.05926, 0.09378, 0.1824, 0.4037, 0.7854" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3826, 0.399, 0.4379, 0.5079, 0.6432, 0.8639", \
-            "0.3936, 0.4098, 0.4488, 0.5191, 0.6553, 0.8747", \
-            "0.4277, 0.4438, 0.4828, 0.5531, 0.6889, 0.9084", \
-            "0.5035, 0.5196, 0.5587, 0.6289, 0.7647, 0.9842", \
-            "0.5557, 0.5718, 0.6109, 0.6812, 0.8169, 1.036" \
+            "0.3842, 0.4005, 0.4394, 0.5095, 0.6446, 0.865", \
+            "0.3934, 0.4095, 0.4485, 0.5189, 0.6554, 0.8748", \
+            "0.436, 0.4521, 0.4911, 0.5614, 0.6973, 0.9169", \
+            "0.5932, 0.6093, 0.6485, 0.7187, 0.8538, 1.073", \
+            "0.6633, 0.6795, 0.7186, 0.7891, 0.9247, 1.144" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04028, 0.05029, 0.07911, 0.1508, 0.3247, 0.6269", \
-            "0.04031, 0.05039, 0.07923, 0.1511, 0.3253, 0.6269", \
-            "0.04038, 0.05039, 0.07937, 0.1511, 0.3253, 0.6268", \
-            "0.04052, 0.05046, 0.07944, 0.1509, 0.3249, 0.6268", \
-            "0.04072, 0.05081, 0.07969, 0.1515, 0.3254, 0.6269" \
+            "0.04027, 0.05029, 0.07914, 0.1508, 0.3248, 0.6269", \
+            "0.04036, 0.05032, 0.07936, 0.1511, 0.3253, 0.6269", \
+            "0.04037, 0.0503, 0.07934, 0.1513, 0.3249, 0.6267", \
+            "0.04085, 0.05086, 0.07984, 0.1516, 0.3254, 0.627", \
+            "0.04134, 0.0512, 0.0802, 0.152, 0.3257, 0.627" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01638, 0.01695, 0.01661, 0.01669, 0.01691, 0.01701", \
-            "0.0173, 0.01666, 0.01633, 0.01644, 0.01666, 0.01673", \
-            "0.0177, 0.01706, 0.01672, 0.01681, 0.01703, 0.0171", \
-            "0.02102, 0.02038, 0.02004, 0.02013, 0.02032, 0.0204", \
-            "0.0262, 0.02555, 0.02521, 0.02529, 0.02547, 0.02555" \
+            "0.01648, 0.01703, 0.0167, 0.01683, 0.01691, 0.01694", \
+            "0.01732, 0.01668, 0.01635, 0.01646, 0.0167, 0.01677", \
+            "0.0177, 0.01705, 0.01672, 0.01682, 0.01701, 0.01709", \
+            "0.024, 0.02334, 0.02297, 0.02302, 0.02319, 0.02328", \
+            "0.03445, 0.03377, 0.03337, 0.03338, 0.0335, 0.03358" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02072, 0.02199, 0.02186, 0.02205, 0.02216, 0.02206", \
-            "0.02229, 0.02178, 0.02164, 0.02186, 0.02203, 0.02198", \
-            "0.02274, 0.02221, 0.02207, 0.02229, 0.0225, 0.02248", \
-            "0.02613, 0.0256, 0.02545, 0.02567, 0.02587, 0.02592", \
-            "0.03133, 0.03079, 0.03063, 0.03084, 0.03104, 0.0311" \
+            "0.02082, 0.02207, 0.02192, 0.02208, 0.02222, 0.02218", \
+            "0.0223, 0.02178, 0.02165, 0.02189, 0.02203, 0.02198", \
+            "0.02267, 0.02215, 0.02201, 0.02224, 0.02243, 0.02241", \
+            "0.02871, 0.0282, 0.02811, 0.02839, 0.02861, 0.02867", \
+            "0.03892, 0.0384, 0.03828, 0.0386, 0.03893, 0.03904" \
           );
         }
       }
@@ -145,9 +145,9 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003097;
-      rise_capacitance : 0.003097;
-      rise_capacitance_range (0.003097, 0.003097);
+      capacitance : 0.003096;
+      rise_capacitance : 0.003096;
+      rise_capacitance_range (0.003096, 0.003096);
       fall_capacitance : 0.003097;
       fall_capacitance_range (0.003097, 0.003097);
     }

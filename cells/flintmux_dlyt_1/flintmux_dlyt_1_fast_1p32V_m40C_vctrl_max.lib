@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.316, 0.3323, 0.3722, 0.4491, 0.6079, 0.8717", \
-            "0.3312, 0.3476, 0.3875, 0.4648, 0.6251, 0.8872", \
-            "0.3804, 0.3968, 0.4367, 0.5139, 0.6735, 0.9356", \
-            "0.5052, 0.5215, 0.5615, 0.6386, 0.7982, 1.06", \
-            "0.6184, 0.6348, 0.6748, 0.752, 0.9115, 1.174" \
+            "0.318, 0.3343, 0.3741, 0.451, 0.6098, 0.8735", \
+            "0.3343, 0.3506, 0.3906, 0.4679, 0.6282, 0.8901", \
+            "0.3958, 0.4121, 0.452, 0.5291, 0.6887, 0.9508", \
+            "0.6162, 0.6326, 0.6726, 0.7497, 0.9091, 1.171", \
+            "0.8641, 0.8806, 0.9208, 0.9979, 1.157, 1.419" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03762, 0.04889, 0.08293, 0.1756, 0.4006, 0.7838", \
-            "0.03768, 0.04893, 0.08309, 0.1757, 0.4009, 0.7838", \
-            "0.03772, 0.04892, 0.08306, 0.1758, 0.4009, 0.7838", \
-            "0.03785, 0.04908, 0.08314, 0.1759, 0.4008, 0.7836", \
-            "0.03809, 0.0494, 0.08351, 0.176, 0.4008, 0.7838" \
+            "0.03763, 0.04889, 0.08291, 0.1756, 0.4004, 0.7837", \
+            "0.03767, 0.04897, 0.08302, 0.1758, 0.4006, 0.7836", \
+            "0.03768, 0.04892, 0.08307, 0.1757, 0.4009, 0.7838", \
+            "0.03818, 0.04939, 0.08357, 0.1761, 0.4007, 0.7837", \
+            "0.03891, 0.05001, 0.084, 0.1763, 0.4009, 0.7838" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2981, 0.3124, 0.3472, 0.4138, 0.5478, 0.7692", \
-            "0.3148, 0.3291, 0.3639, 0.4309, 0.5659, 0.7854", \
-            "0.355, 0.3693, 0.4042, 0.4711, 0.6061, 0.8257", \
-            "0.4323, 0.4466, 0.4815, 0.5484, 0.6831, 0.9026", \
-            "0.4817, 0.496, 0.5309, 0.5979, 0.7326, 0.952" \
+            "0.2996, 0.3139, 0.3486, 0.4153, 0.5495, 0.7703", \
+            "0.3162, 0.3304, 0.3653, 0.4322, 0.5681, 0.7876", \
+            "0.3695, 0.3837, 0.4185, 0.4853, 0.6205, 0.8399", \
+            "0.527, 0.5414, 0.5763, 0.6431, 0.7771, 0.9967", \
+            "0.5596, 0.574, 0.6092, 0.6763, 0.8108, 1.03" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03172, 0.0411, 0.0696, 0.144, 0.3214, 0.625", \
-            "0.03172, 0.04117, 0.06975, 0.1443, 0.3219, 0.625", \
-            "0.03185, 0.04121, 0.06971, 0.1445, 0.3219, 0.625", \
-            "0.03198, 0.04127, 0.06999, 0.1445, 0.3218, 0.6248", \
-            "0.03226, 0.04166, 0.07016, 0.1446, 0.322, 0.625" \
+            "0.0317, 0.0411, 0.06958, 0.144, 0.3214, 0.6249", \
+            "0.03178, 0.04119, 0.06981, 0.1443, 0.3217, 0.625", \
+            "0.03184, 0.04123, 0.06987, 0.1444, 0.3219, 0.625", \
+            "0.03237, 0.04174, 0.07035, 0.1446, 0.322, 0.6249", \
+            "0.03332, 0.0426, 0.07102, 0.1451, 0.3222, 0.6251" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01691, 0.01659, 0.01652, 0.01672, 0.01693, 0.01722", \
-            "0.01666, 0.0163, 0.01623, 0.01646, 0.01664, 0.0167", \
-            "0.0171, 0.01673, 0.01666, 0.01688, 0.01705, 0.01712", \
-            "0.02066, 0.02029, 0.0202, 0.02041, 0.02068, 0.02074", \
-            "0.02619, 0.0258, 0.02571, 0.0259, 0.0261, 0.02617" \
+            "0.01698, 0.01667, 0.01659, 0.01684, 0.01694, 0.01702", \
+            "0.01668, 0.01631, 0.01624, 0.01647, 0.01664, 0.01671", \
+            "0.01715, 0.01678, 0.0167, 0.01692, 0.01714, 0.0172", \
+            "0.02411, 0.02371, 0.02358, 0.02373, 0.02391, 0.02398", \
+            "0.03539, 0.03496, 0.03479, 0.0349, 0.03505, 0.03511" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0219, 0.02173, 0.02183, 0.02211, 0.0222, 0.02239", \
-            "0.02173, 0.02149, 0.02162, 0.0219, 0.02198, 0.02192", \
-            "0.02221, 0.02196, 0.02208, 0.02237, 0.02261, 0.02247", \
-            "0.02583, 0.02558, 0.02569, 0.02597, 0.02618, 0.02617", \
-            "0.03138, 0.03111, 0.0312, 0.03147, 0.0317, 0.03172" \
+            "0.02197, 0.0218, 0.02192, 0.02216, 0.02228, 0.02228", \
+            "0.02173, 0.02149, 0.02161, 0.0219, 0.022, 0.02194", \
+            "0.0222, 0.02196, 0.02207, 0.02237, 0.02254, 0.02251", \
+            "0.02881, 0.02859, 0.02875, 0.02914, 0.0294, 0.02945", \
+            "0.03989, 0.03962, 0.03973, 0.04015, 0.0405, 0.04062" \
           );
         }
       }

@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.307, 1.334, 1.41, 1.543, 1.735, 1.996", \
-            "1.291, 1.317, 1.393, 1.525, 1.718, 1.98", \
-            "1.312, 1.339, 1.414, 1.547, 1.74, 2.001", \
-            "1.434, 1.46, 1.536, 1.668, 1.861, 2.123", \
-            "1.582, 1.608, 1.684, 1.816, 2.009, 2.271" \
+            "1.311, 1.336, 1.412, 1.543, 1.737, 1.999", \
+            "1.296, 1.323, 1.398, 1.53, 1.723, 1.985", \
+            "1.309, 1.335, 1.411, 1.543, 1.737, 1.998", \
+            "1.459, 1.486, 1.561, 1.694, 1.887, 2.148", \
+            "1.711, 1.738, 1.813, 1.945, 2.139, 2.4" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1441, 0.1573, 0.2064, 0.3024, 0.478, 0.8161", \
-            "0.1445, 0.1571, 0.2067, 0.3032, 0.4784, 0.8161", \
-            "0.1445, 0.1571, 0.2065, 0.3032, 0.4785, 0.8162", \
-            "0.1445, 0.1575, 0.2067, 0.3034, 0.4785, 0.8163", \
-            "0.1441, 0.1574, 0.2064, 0.3029, 0.478, 0.8161" \
+            "0.1441, 0.157, 0.2063, 0.3025, 0.4781, 0.8162", \
+            "0.1443, 0.1574, 0.2065, 0.3032, 0.4783, 0.8162", \
+            "0.1443, 0.1572, 0.2065, 0.3032, 0.478, 0.8163", \
+            "0.1445, 0.1571, 0.2066, 0.3029, 0.4785, 0.8163", \
+            "0.1448, 0.1577, 0.2068, 0.3035, 0.4786, 0.8163" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.336, 1.363, 1.437, 1.562, 1.742, 1.971", \
-            "1.318, 1.345, 1.418, 1.544, 1.725, 1.953", \
-            "1.334, 1.36, 1.434, 1.559, 1.74, 1.969", \
-            "1.411, 1.437, 1.511, 1.637, 1.818, 2.046", \
-            "1.513, 1.54, 1.613, 1.739, 1.919, 2.148" \
+            "1.342, 1.366, 1.44, 1.565, 1.747, 1.975", \
+            "1.322, 1.348, 1.422, 1.547, 1.728, 1.956", \
+            "1.326, 1.352, 1.426, 1.552, 1.732, 1.961", \
+            "1.425, 1.452, 1.525, 1.651, 1.832, 2.06", \
+            "1.631, 1.658, 1.731, 1.857, 2.038, 2.267" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1438, 0.1569, 0.2006, 0.284, 0.4244, 0.6765", \
-            "0.1442, 0.1569, 0.201, 0.2847, 0.4244, 0.6766", \
-            "0.1441, 0.157, 0.201, 0.2846, 0.4245, 0.6765", \
-            "0.1442, 0.1572, 0.201, 0.2848, 0.4247, 0.6766", \
-            "0.1438, 0.1564, 0.2007, 0.2843, 0.424, 0.6762" \
+            "0.1438, 0.1567, 0.2008, 0.284, 0.4246, 0.6766", \
+            "0.144, 0.1568, 0.2011, 0.2842, 0.4246, 0.6765", \
+            "0.1442, 0.157, 0.2011, 0.2843, 0.4245, 0.6766", \
+            "0.1437, 0.1566, 0.2006, 0.2841, 0.4241, 0.6764", \
+            "0.1454, 0.1582, 0.2017, 0.2849, 0.4249, 0.6767" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02715, 0.02498, 0.02106, 0.01889, 0.01803, 0.01775", \
-            "0.0269, 0.02469, 0.02076, 0.01858, 0.01774, 0.01745", \
-            "0.02702, 0.0248, 0.02087, 0.0187, 0.01785, 0.01756", \
-            "0.02903, 0.02681, 0.02288, 0.02069, 0.01984, 0.01955", \
-            "0.03228, 0.03006, 0.02614, 0.02396, 0.02311, 0.02282" \
+            "0.0272, 0.025, 0.02106, 0.01886, 0.01801, 0.01773", \
+            "0.02695, 0.02473, 0.02082, 0.01867, 0.01782, 0.01754", \
+            "0.02695, 0.02473, 0.0208, 0.01862, 0.01777, 0.01749", \
+            "0.02947, 0.02725, 0.02332, 0.02114, 0.02028, 0.02", \
+            "0.03541, 0.03318, 0.02924, 0.02705, 0.02619, 0.0259" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03246, 0.03049, 0.02651, 0.0241, 0.02323, 0.02291", \
-            "0.0323, 0.03025, 0.02625, 0.02386, 0.02313, 0.02285", \
-            "0.03253, 0.03044, 0.02642, 0.02402, 0.02328, 0.023", \
-            "0.03455, 0.03245, 0.02841, 0.026, 0.02525, 0.02502", \
-            "0.03774, 0.03564, 0.03162, 0.02923, 0.02848, 0.02826" \
+            "0.03252, 0.03056, 0.02654, 0.02412, 0.02342, 0.0231", \
+            "0.03235, 0.03029, 0.02628, 0.02387, 0.02311, 0.02283", \
+            "0.0324, 0.03031, 0.02629, 0.02389, 0.02314, 0.02288", \
+            "0.03442, 0.03233, 0.02831, 0.02592, 0.02518, 0.02495", \
+            "0.04031, 0.03821, 0.03417, 0.03176, 0.03101, 0.03078" \
           );
         }
       }
@@ -148,8 +148,8 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
       capacitance : 0.003075;
       rise_capacitance : 0.003082;
       rise_capacitance_range (0.003082, 0.003082);
-      fall_capacitance : 0.003069;
-      fall_capacitance_range (0.003069, 0.003069);
+      fall_capacitance : 0.003067;
+      fall_capacitance_range (0.003067, 0.003067);
     }
     pin (VBN) {
       direction : "input";

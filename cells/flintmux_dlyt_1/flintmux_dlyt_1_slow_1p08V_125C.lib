@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.371, 1.428, 1.555, 1.765, 2.158, 2.805", \
-            "1.369, 1.426, 1.553, 1.763, 2.157, 2.803", \
-            "1.405, 1.461, 1.589, 1.799, 2.192, 2.839", \
-            "1.594, 1.651, 1.778, 1.988, 2.381, 3.028", \
-            "1.793, 1.85, 1.977, 2.187, 2.58, 3.227" \
+            "1.377, 1.433, 1.56, 1.768, 2.163, 2.809", \
+            "1.376, 1.432, 1.56, 1.769, 2.163, 2.809", \
+            "1.409, 1.465, 1.593, 1.803, 2.196, 2.843", \
+            "1.638, 1.695, 1.822, 2.032, 2.425, 3.072", \
+            "1.965, 2.022, 2.149, 2.359, 2.752, 3.399" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1517, 0.1832, 0.266, 0.4664, 0.986, 1.903", \
-            "0.152, 0.1832, 0.2662, 0.4669, 0.986, 1.903", \
-            "0.1518, 0.1834, 0.2662, 0.4669, 0.9861, 1.903", \
-            "0.152, 0.1834, 0.2665, 0.4669, 0.9861, 1.903", \
-            "0.1518, 0.1832, 0.266, 0.4667, 0.9861, 1.903" \
+            "0.1517, 0.1832, 0.2659, 0.4665, 0.9861, 1.903", \
+            "0.152, 0.1834, 0.266, 0.4666, 0.986, 1.903", \
+            "0.152, 0.1834, 0.266, 0.4667, 0.9861, 1.903", \
+            "0.1518, 0.1832, 0.2664, 0.4668, 0.986, 1.903", \
+            "0.152, 0.1831, 0.2664, 0.4668, 0.986, 1.903" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.288, 1.337, 1.447, 1.63, 1.97, 2.52", \
-            "1.29, 1.339, 1.448, 1.632, 1.972, 2.522", \
-            "1.325, 1.374, 1.484, 1.667, 2.007, 2.557", \
-            "1.46, 1.508, 1.618, 1.802, 2.141, 2.692", \
-            "1.577, 1.625, 1.735, 1.918, 2.258, 2.808" \
+            "1.294, 1.342, 1.451, 1.634, 1.975, 2.525", \
+            "1.292, 1.341, 1.45, 1.634, 1.974, 2.524", \
+            "1.322, 1.37, 1.48, 1.664, 2.004, 2.554", \
+            "1.508, 1.556, 1.666, 1.849, 2.189, 2.739", \
+            "1.756, 1.804, 1.914, 2.097, 2.437, 2.987" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1282, 0.1546, 0.2235, 0.3885, 0.7996, 1.526", \
-            "0.1286, 0.1549, 0.2241, 0.3889, 0.7995, 1.527", \
-            "0.1284, 0.1547, 0.2238, 0.389, 0.7996, 1.527", \
-            "0.1285, 0.155, 0.2242, 0.3885, 0.7996, 1.527", \
-            "0.1285, 0.1547, 0.2238, 0.3886, 0.7995, 1.527" \
+            "0.1282, 0.1547, 0.2236, 0.3884, 0.7996, 1.527", \
+            "0.1286, 0.1547, 0.2236, 0.3887, 0.7996, 1.527", \
+            "0.1286, 0.1549, 0.2236, 0.389, 0.7996, 1.527", \
+            "0.1285, 0.1548, 0.2235, 0.3886, 0.7996, 1.527", \
+            "0.1289, 0.155, 0.2242, 0.3891, 0.7996, 1.527" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01099, 0.0108, 0.01072, 0.01081, 0.01095, 0.01103", \
-            "0.01085, 0.01062, 0.01054, 0.01062, 0.01076, 0.01083", \
-            "0.01071, 0.01047, 0.01039, 0.01048, 0.01062, 0.01069", \
-            "0.01089, 0.01065, 0.01056, 0.01066, 0.01079, 0.01087", \
-            "0.01139, 0.01115, 0.01106, 0.01116, 0.01129, 0.01137" \
+            "0.01103, 0.01086, 0.01077, 0.01085, 0.01098, 0.01106", \
+            "0.0109, 0.01067, 0.0106, 0.0107, 0.01083, 0.01091", \
+            "0.01073, 0.01049, 0.01041, 0.0105, 0.01064, 0.01072", \
+            "0.0109, 0.01065, 0.01057, 0.01066, 0.0108, 0.01087", \
+            "0.01177, 0.01152, 0.01143, 0.01152, 0.01165, 0.01172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01417, 0.01407, 0.01406, 0.01415, 0.01424, 0.01425", \
-            "0.01407, 0.01391, 0.01391, 0.01407, 0.01418, 0.01419", \
-            "0.01396, 0.0138, 0.01379, 0.01395, 0.01407, 0.01409", \
-            "0.01414, 0.01397, 0.01396, 0.01411, 0.01424, 0.01427", \
-            "0.01462, 0.01445, 0.01444, 0.01459, 0.01472, 0.01477" \
+            "0.01421, 0.01405, 0.01406, 0.01424, 0.01435, 0.01434", \
+            "0.01411, 0.01396, 0.01394, 0.01409, 0.01421, 0.01422", \
+            "0.01398, 0.01382, 0.01381, 0.01397, 0.01409, 0.01411", \
+            "0.01412, 0.01395, 0.01394, 0.01409, 0.01422, 0.01426", \
+            "0.01496, 0.01479, 0.01478, 0.01494, 0.01507, 0.01512" \
           );
         }
       }
@@ -145,9 +145,9 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002888;
-      rise_capacitance : 0.002893;
-      rise_capacitance_range (0.002893, 0.002893);
+      capacitance : 0.002887;
+      rise_capacitance : 0.002892;
+      rise_capacitance_range (0.002892, 0.002892);
       fall_capacitance : 0.002883;
       fall_capacitance_range (0.002883, 0.002883);
     }

@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.9422, 0.9875, 1.091, 1.281, 1.673, 2.32", \
-            "0.9514, 0.9969, 1.1, 1.291, 1.682, 2.33", \
-            "1.008, 1.054, 1.157, 1.348, 1.739, 2.387", \
-            "1.229, 1.275, 1.378, 1.569, 1.96, 2.607", \
-            "1.441, 1.487, 1.59, 1.781, 2.172, 2.819" \
+            "0.9467, 0.9917, 1.095, 1.285, 1.677, 2.324", \
+            "0.9568, 1.002, 1.105, 1.297, 1.688, 2.335", \
+            "1.017, 1.063, 1.166, 1.357, 1.748, 2.395", \
+            "1.308, 1.354, 1.457, 1.648, 2.039, 2.686", \
+            "1.659, 1.704, 1.808, 1.999, 2.39, 3.037" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1074, 0.134, 0.2125, 0.4308, 0.9707, 1.894", \
-            "0.1076, 0.1342, 0.2126, 0.4313, 0.971, 1.895", \
-            "0.1076, 0.1342, 0.2128, 0.4312, 0.9711, 1.895", \
-            "0.1077, 0.1343, 0.2129, 0.4313, 0.971, 1.895", \
-            "0.1076, 0.1341, 0.213, 0.4312, 0.9711, 1.895" \
+            "0.1074, 0.1341, 0.2125, 0.4308, 0.9711, 1.895", \
+            "0.1075, 0.1341, 0.2129, 0.4313, 0.9711, 1.895", \
+            "0.1076, 0.1342, 0.213, 0.4311, 0.9711, 1.895", \
+            "0.1076, 0.1343, 0.2129, 0.4313, 0.971, 1.895", \
+            "0.1083, 0.1347, 0.2132, 0.4315, 0.9711, 1.895" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.8678, 0.9091, 0.9978, 1.165, 1.5, 2.051", \
-            "0.8843, 0.9224, 1.011, 1.178, 1.513, 2.064", \
-            "0.9418, 0.98, 1.069, 1.236, 1.571, 2.122", \
-            "1.109, 1.147, 1.236, 1.404, 1.739, 2.289", \
-            "1.237, 1.275, 1.364, 1.532, 1.866, 2.417" \
+            "0.8722, 0.9126, 1.001, 1.168, 1.504, 2.054", \
+            "0.8858, 0.9239, 1.013, 1.181, 1.516, 2.066", \
+            "0.9443, 0.9824, 1.071, 1.239, 1.574, 2.124", \
+            "1.19, 1.228, 1.317, 1.484, 1.819, 2.369", \
+            "1.456, 1.495, 1.584, 1.751, 2.086, 2.636" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08783, 0.1102, 0.1773, 0.3547, 0.7828, 1.517", \
-            "0.08805, 0.1104, 0.1775, 0.3552, 0.7828, 1.517", \
-            "0.08791, 0.1102, 0.1775, 0.3551, 0.7828, 1.517", \
-            "0.08805, 0.1104, 0.1778, 0.3553, 0.7828, 1.517", \
-            "0.08827, 0.1103, 0.1779, 0.3553, 0.7827, 1.517" \
+            "0.08783, 0.1102, 0.1772, 0.3547, 0.7828, 1.517", \
+            "0.08808, 0.1102, 0.1777, 0.3551, 0.7828, 1.517", \
+            "0.08793, 0.1104, 0.1775, 0.3549, 0.7827, 1.517", \
+            "0.08812, 0.1105, 0.1778, 0.355, 0.7828, 1.517", \
+            "0.08894, 0.1111, 0.1781, 0.3552, 0.7827, 1.517" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007544, 0.01067, 0.01074, 0.01092, 0.01106, 0.01111", \
-            "0.01054, 0.01048, 0.01055, 0.01071, 0.01085, 0.0109", \
-            "0.0104, 0.01034, 0.0104, 0.01058, 0.01071, 0.01076", \
-            "0.01059, 0.01052, 0.01059, 0.01076, 0.01089, 0.01095", \
-            "0.01112, 0.01105, 0.01111, 0.01128, 0.01142, 0.01147" \
+            "0.007507, 0.01077, 0.01081, 0.01094, 0.01109, 0.01115", \
+            "0.01059, 0.01053, 0.0106, 0.01079, 0.01093, 0.01098", \
+            "0.01041, 0.01035, 0.01041, 0.01058, 0.01072, 0.01077", \
+            "0.01062, 0.01055, 0.01061, 0.01078, 0.01091, 0.01097", \
+            "0.01162, 0.01155, 0.0116, 0.01175, 0.01188, 0.01194" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01016, 0.01399, 0.01413, 0.01433, 0.01434, 0.01433", \
-            "0.01384, 0.01383, 0.01397, 0.01416, 0.01425, 0.01426", \
-            "0.01371, 0.0137, 0.01384, 0.01404, 0.01414, 0.01413", \
-            "0.01388, 0.01387, 0.01401, 0.01421, 0.01431, 0.01433", \
-            "0.0144, 0.01438, 0.01452, 0.01472, 0.01483, 0.01486" \
+            "0.0101, 0.01399, 0.01415, 0.01434, 0.01448, 0.01448", \
+            "0.01387, 0.01387, 0.01401, 0.0142, 0.01429, 0.01429", \
+            "0.01372, 0.01371, 0.01385, 0.01405, 0.01415, 0.01415", \
+            "0.01389, 0.01387, 0.01401, 0.01421, 0.01432, 0.01434", \
+            "0.01483, 0.01482, 0.01497, 0.01518, 0.01529, 0.01533" \
           );
         }
       }
@@ -145,11 +145,11 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002906;
-      rise_capacitance : 0.002906;
-      rise_capacitance_range (0.002906, 0.002906);
-      fall_capacitance : 0.002906;
-      fall_capacitance_range (0.002906, 0.002906);
+      capacitance : 0.002905;
+      rise_capacitance : 0.002905;
+      rise_capacitance_range (0.002905, 0.002905);
+      fall_capacitance : 0.002905;
+      fall_capacitance_range (0.002905, 0.002905);
     }
     pin (VBN) {
       direction : "input";

@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "5.125, 5.218, 5.478, 5.906, 6.494, 7.193", \
-            "5.075, 5.167, 5.427, 5.855, 6.443, 7.142", \
-            "5.031, 5.124, 5.384, 5.812, 6.4, 7.099", \
-            "5.142, 5.235, 5.494, 5.922, 6.511, 7.209", \
-            "5.369, 5.462, 5.721, 6.149, 6.738, 7.436" \
+            "5.137, 5.227, 5.487, 5.915, 6.503, 7.202", \
+            "5.095, 5.188, 5.447, 5.875, 6.464, 7.162", \
+            "5.058, 5.151, 5.41, 5.838, 6.427, 7.125", \
+            "5.14, 5.232, 5.492, 5.92, 6.508, 7.207", \
+            "5.331, 5.424, 5.683, 6.111, 6.7, 7.398" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.5361, 0.5729, 0.7179, 0.9865, 1.414, 2.134", \
-            "0.5364, 0.573, 0.7181, 0.9865, 1.414, 2.134", \
-            "0.5363, 0.573, 0.718, 0.9866, 1.414, 2.134", \
-            "0.5365, 0.5729, 0.7182, 0.9864, 1.414, 2.134", \
-            "0.5365, 0.573, 0.7182, 0.9865, 1.414, 2.134" \
+            "0.5361, 0.5732, 0.7181, 0.9865, 1.414, 2.134", \
+            "0.5365, 0.5731, 0.7182, 0.9865, 1.414, 2.134", \
+            "0.5364, 0.573, 0.718, 0.9866, 1.414, 2.134", \
+            "0.5366, 0.5733, 0.7182, 0.9866, 1.414, 2.134", \
+            "0.5369, 0.5733, 0.7185, 0.9865, 1.414, 2.134" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "5.106, 5.198, 5.446, 5.844, 6.382, 7.004", \
-            "5.057, 5.148, 5.396, 5.794, 6.332, 6.954", \
-            "5.01, 5.101, 5.349, 5.747, 6.285, 6.907", \
-            "5.056, 5.148, 5.395, 5.793, 6.331, 6.953", \
-            "5.153, 5.244, 5.492, 5.89, 6.428, 7.05" \
+            "5.121, 5.21, 5.458, 5.856, 6.394, 7.016", \
+            "5.075, 5.167, 5.414, 5.812, 6.35, 6.972", \
+            "5.026, 5.117, 5.364, 5.763, 6.3, 6.923", \
+            "5.038, 5.129, 5.377, 5.775, 6.313, 6.935", \
+            "5.117, 5.209, 5.456, 5.854, 6.392, 7.014" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.5127, 0.5534, 0.6884, 0.9145, 1.253, 1.797", \
-            "0.513, 0.5535, 0.6883, 0.9145, 1.254, 1.797", \
-            "0.5131, 0.5535, 0.6883, 0.9145, 1.254, 1.797", \
-            "0.513, 0.5535, 0.6883, 0.9145, 1.254, 1.797", \
-            "0.5129, 0.5534, 0.6884, 0.9145, 1.254, 1.797" \
+            "0.5127, 0.5535, 0.6884, 0.9145, 1.253, 1.797", \
+            "0.5128, 0.5534, 0.6884, 0.9145, 1.253, 1.797", \
+            "0.5128, 0.5535, 0.6884, 0.9145, 1.254, 1.797", \
+            "0.5132, 0.5536, 0.6882, 0.9145, 1.253, 1.797", \
+            "0.513, 0.5535, 0.6884, 0.9145, 1.254, 1.797" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0163, 0.01492, 0.01276, 0.01171, 0.01133, 0.01123", \
-            "0.01613, 0.01476, 0.01262, 0.01157, 0.01119, 0.0111", \
-            "0.016, 0.01462, 0.01247, 0.01142, 0.01104, 0.01095", \
-            "0.01605, 0.01466, 0.01249, 0.01144, 0.01106, 0.01097", \
-            "0.01637, 0.01498, 0.01281, 0.01176, 0.01138, 0.01128" \
+            "0.01632, 0.01494, 0.01277, 0.01173, 0.01135, 0.01125", \
+            "0.0162, 0.01483, 0.01269, 0.01164, 0.01126, 0.01116", \
+            "0.01605, 0.01467, 0.01251, 0.01146, 0.01108, 0.01099", \
+            "0.01603, 0.01463, 0.01246, 0.01141, 0.01103, 0.01093", \
+            "0.01628, 0.01488, 0.01271, 0.01166, 0.01128, 0.01118" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01947, 0.0182, 0.01622, 0.01511, 0.01479, 0.01462", \
-            "0.01926, 0.01811, 0.01618, 0.01509, 0.01469, 0.01458", \
-            "0.01918, 0.01801, 0.01608, 0.01496, 0.01457, 0.01447", \
-            "0.01928, 0.01808, 0.01611, 0.015, 0.01461, 0.01451", \
-            "0.01959, 0.01838, 0.0164, 0.01529, 0.01489, 0.0148" \
+            "0.01948, 0.01833, 0.01634, 0.01521, 0.01484, 0.01475", \
+            "0.01929, 0.01813, 0.01621, 0.01511, 0.01471, 0.01461", \
+            "0.01923, 0.01805, 0.01611, 0.01499, 0.0146, 0.0145", \
+            "0.01924, 0.01803, 0.01606, 0.01494, 0.01455, 0.01445", \
+            "0.01944, 0.01823, 0.01625, 0.01514, 0.01474, 0.01465" \
           );
         }
       }
@@ -145,11 +145,11 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002883;
-      rise_capacitance : 0.00289;
-      rise_capacitance_range (0.00289, 0.00289);
-      fall_capacitance : 0.002877;
-      fall_capacitance_range (0.002877, 0.002877);
+      capacitance : 0.002882;
+      rise_capacitance : 0.002889;
+      rise_capacitance_range (0.002889, 0.002889);
+      fall_capacitance : 0.002876;
+      fall_capacitance_range (0.002876, 0.002876);
     }
     pin (VBN) {
       direction : "input";

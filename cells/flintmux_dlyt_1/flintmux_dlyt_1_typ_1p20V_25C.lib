@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.7105, 0.7419, 0.8148, 0.9414, 1.192, 1.605", \
-            "0.7155, 0.747, 0.82, 0.9472, 1.198, 1.61", \
-            "0.7621, 0.7935, 0.8665, 0.9936, 1.244, 1.657", \
-            "0.9124, 0.9438, 1.017, 1.144, 1.394, 1.807", \
-            "1.061, 1.092, 1.165, 1.292, 1.542, 1.955" \
+            "0.7136, 0.7448, 0.8178, 0.944, 1.194, 1.608", \
+            "0.7189, 0.7504, 0.8234, 0.9506, 1.201, 1.614", \
+            "0.7649, 0.7963, 0.8693, 0.9963, 1.246, 1.659", \
+            "0.997, 1.028, 1.101, 1.228, 1.478, 1.891", \
+            "1.286, 1.317, 1.39, 1.517, 1.767, 2.18" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08011, 0.09926, 0.1516, 0.2866, 0.6301, 1.226", \
-            "0.08028, 0.09922, 0.1519, 0.2871, 0.6304, 1.226", \
-            "0.08024, 0.09932, 0.152, 0.287, 0.6303, 1.226", \
-            "0.08018, 0.09922, 0.1518, 0.2869, 0.6303, 1.226", \
-            "0.08032, 0.09929, 0.152, 0.2871, 0.6304, 1.226" \
+            "0.08012, 0.09923, 0.1516, 0.2866, 0.6301, 1.226", \
+            "0.08026, 0.09929, 0.1517, 0.2871, 0.6303, 1.226", \
+            "0.08029, 0.09924, 0.1519, 0.287, 0.6303, 1.226", \
+            "0.08031, 0.09937, 0.1519, 0.2871, 0.6301, 1.226", \
+            "0.08065, 0.09972, 0.1521, 0.2874, 0.6303, 1.226" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.6742, 0.7013, 0.7635, 0.8709, 1.074, 1.404", \
-            "0.6821, 0.7092, 0.7714, 0.8794, 1.083, 1.412", \
-            "0.7241, 0.7512, 0.8135, 0.9214, 1.125, 1.454", \
-            "0.8299, 0.857, 0.9192, 1.027, 1.23, 1.56", \
-            "0.9145, 0.9416, 1.004, 1.112, 1.315, 1.644" \
+            "0.677, 0.7039, 0.7661, 0.8734, 1.077, 1.407", \
+            "0.6822, 0.7093, 0.7716, 0.88, 1.083, 1.412", \
+            "0.7236, 0.7507, 0.813, 0.9209, 1.124, 1.453", \
+            "0.9135, 0.9406, 1.003, 1.111, 1.314, 1.643", \
+            "1.112, 1.14, 1.202, 1.31, 1.513, 1.842" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06796, 0.08344, 0.1254, 0.2279, 0.4792, 0.9186", \
-            "0.06811, 0.0836, 0.1257, 0.2286, 0.4794, 0.9186", \
-            "0.06809, 0.08351, 0.1255, 0.2283, 0.4794, 0.9186", \
-            "0.06811, 0.08351, 0.1256, 0.2286, 0.4791, 0.9185", \
-            "0.06833, 0.08369, 0.1259, 0.2287, 0.4794, 0.9186" \
+            "0.06796, 0.08347, 0.1254, 0.2279, 0.4792, 0.9186", \
+            "0.06801, 0.08344, 0.1255, 0.2282, 0.4793, 0.9186", \
+            "0.06807, 0.08357, 0.1255, 0.2284, 0.4794, 0.9186", \
+            "0.06828, 0.0838, 0.1256, 0.2281, 0.4793, 0.9186", \
+            "0.0691, 0.08453, 0.1264, 0.2292, 0.4797, 0.9187" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01364, 0.01344, 0.01334, 0.01348, 0.01366, 0.01378", \
-            "0.0135, 0.01318, 0.01309, 0.01323, 0.01339, 0.01348", \
-            "0.01344, 0.01311, 0.01301, 0.01315, 0.01332, 0.01341", \
-            "0.01424, 0.01392, 0.01381, 0.01395, 0.01413, 0.01422", \
-            "0.01573, 0.0154, 0.0153, 0.01543, 0.01561, 0.0157" \
+            "0.01369, 0.01354, 0.01346, 0.01355, 0.01368, 0.01376", \
+            "0.01355, 0.01323, 0.01314, 0.01329, 0.01347, 0.01356", \
+            "0.01342, 0.0131, 0.01299, 0.01314, 0.01332, 0.0134", \
+            "0.0147, 0.01437, 0.01426, 0.01439, 0.01456, 0.01465", \
+            "0.01789, 0.01755, 0.01742, 0.01753, 0.01769, 0.01778" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01759, 0.01756, 0.01761, 0.01778, 0.01785, 0.01783", \
-            "0.01757, 0.01735, 0.01738, 0.01759, 0.01774, 0.01771", \
-            "0.01753, 0.0173, 0.01733, 0.01755, 0.01767, 0.01768", \
-            "0.01836, 0.01812, 0.01815, 0.01837, 0.01853, 0.01857", \
-            "0.01986, 0.01963, 0.01964, 0.01986, 0.02002, 0.02008" \
+            "0.01765, 0.01761, 0.0176, 0.01782, 0.01798, 0.018", \
+            "0.01761, 0.01739, 0.01742, 0.01764, 0.01775, 0.01774", \
+            "0.01751, 0.01728, 0.0173, 0.01753, 0.01768, 0.01768", \
+            "0.01873, 0.0185, 0.01854, 0.01876, 0.01892, 0.01897", \
+            "0.02184, 0.02162, 0.02167, 0.02193, 0.02211, 0.02218" \
           );
         }
       }
@@ -145,9 +145,9 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002996;
-      rise_capacitance : 0.002996;
-      rise_capacitance_range (0.002996, 0.002996);
+      capacitance : 0.002995;
+      rise_capacitance : 0.002994;
+      rise_capacitance_range (0.002994, 0.002994);
       fall_capacitance : 0.002995;
       fall_capacitance_range (0.002995, 0.002995);
     }

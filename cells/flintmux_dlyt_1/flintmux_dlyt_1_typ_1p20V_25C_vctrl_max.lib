@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.5222, 0.5488, 0.6111, 0.7308, 0.9803, 1.394", \
-            "0.5352, 0.5619, 0.6243, 0.7445, 0.9944, 1.408", \
-            "0.5942, 0.6209, 0.6834, 0.8035, 1.053, 1.466", \
-            "0.758, 0.7846, 0.8471, 0.9671, 1.217, 1.63", \
-            "0.9072, 0.9339, 0.9964, 1.116, 1.366, 1.779" \
+            "0.5249, 0.5515, 0.6138, 0.7335, 0.9829, 1.397", \
+            "0.5393, 0.566, 0.6284, 0.7488, 0.9989, 1.412", \
+            "0.6057, 0.6323, 0.6948, 0.8146, 1.064, 1.477", \
+            "0.8624, 0.8891, 0.9516, 1.072, 1.321, 1.734", \
+            "1.156, 1.183, 1.246, 1.366, 1.615, 2.028" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06057, 0.0776, 0.1288, 0.2728, 0.6245, 1.222", \
-            "0.06062, 0.0777, 0.1291, 0.2731, 0.6247, 1.223", \
-            "0.06062, 0.0777, 0.1291, 0.2733, 0.6248, 1.223", \
-            "0.06072, 0.0777, 0.1291, 0.2733, 0.6247, 1.223", \
-            "0.06097, 0.07798, 0.1293, 0.2733, 0.6248, 1.223" \
+            "0.06057, 0.07759, 0.1289, 0.2728, 0.6246, 1.223", \
+            "0.06069, 0.07768, 0.1291, 0.2732, 0.6248, 1.223", \
+            "0.06066, 0.07764, 0.1291, 0.2731, 0.6248, 1.223", \
+            "0.06107, 0.07802, 0.1294, 0.2734, 0.6248, 1.223", \
+            "0.06169, 0.07856, 0.1298, 0.2735, 0.6248, 1.223" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4851, 0.5116, 0.5647, 0.6648, 0.8655, 1.195", \
-            "0.5052, 0.5278, 0.581, 0.6818, 0.8828, 1.212", \
-            "0.5608, 0.5834, 0.6366, 0.7374, 0.9386, 1.268", \
-            "0.6786, 0.7012, 0.7544, 0.8551, 1.056, 1.385", \
-            "0.7639, 0.7865, 0.8398, 0.9405, 1.141, 1.471" \
+            "0.4885, 0.5138, 0.5669, 0.6673, 0.8681, 1.198", \
+            "0.5067, 0.5293, 0.5825, 0.6835, 0.8851, 1.214", \
+            "0.5688, 0.5914, 0.6446, 0.7454, 0.9463, 1.275", \
+            "0.7816, 0.8042, 0.8575, 0.958, 1.159, 1.488", \
+            "0.9706, 0.9933, 1.047, 1.147, 1.348, 1.678" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05007, 0.06389, 0.1053, 0.2134, 0.4717, 0.9143", \
-            "0.0501, 0.06395, 0.1054, 0.2135, 0.4718, 0.9143", \
-            "0.05021, 0.06401, 0.1055, 0.2139, 0.4718, 0.9143", \
-            "0.05023, 0.06403, 0.1056, 0.2136, 0.4718, 0.9143", \
-            "0.05054, 0.06432, 0.1058, 0.2141, 0.4718, 0.9143" \
+            "0.05008, 0.06389, 0.1053, 0.2133, 0.4717, 0.9143", \
+            "0.05017, 0.064, 0.1055, 0.2139, 0.4717, 0.9143", \
+            "0.05016, 0.06398, 0.1056, 0.2135, 0.4719, 0.9143", \
+            "0.05065, 0.06439, 0.1059, 0.2141, 0.4719, 0.9143", \
+            "0.05143, 0.06516, 0.1066, 0.2145, 0.472, 0.9144" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006371, 0.01329, 0.01336, 0.0136, 0.01376, 0.01386", \
-            "0.01313, 0.01302, 0.01309, 0.01332, 0.01348, 0.01355", \
-            "0.01306, 0.01295, 0.01301, 0.01324, 0.01342, 0.01349", \
-            "0.01392, 0.0138, 0.01387, 0.01409, 0.01426, 0.01433", \
-            "0.01551, 0.01539, 0.01545, 0.01567, 0.01584, 0.01592" \
+            "0.006325, 0.01337, 0.01346, 0.01367, 0.01379, 0.01383", \
+            "0.01317, 0.01306, 0.01314, 0.01338, 0.01356, 0.01363", \
+            "0.01304, 0.01292, 0.01299, 0.01321, 0.01339, 0.01346", \
+            "0.01454, 0.01441, 0.01446, 0.01466, 0.01483, 0.0149", \
+            "0.01807, 0.01793, 0.01795, 0.01812, 0.01828, 0.01835" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008136, 0.01748, 0.01766, 0.01793, 0.01794, 0.01799", \
-            "0.01728, 0.01725, 0.01744, 0.0177, 0.01782, 0.01777", \
-            "0.01723, 0.01719, 0.01738, 0.01764, 0.01775, 0.01776", \
-            "0.01811, 0.01807, 0.01825, 0.01851, 0.01865, 0.01867", \
-            "0.01972, 0.01967, 0.01985, 0.02011, 0.02025, 0.02029" \
+            "0.007923, 0.01755, 0.01772, 0.01796, 0.01806, 0.01807", \
+            "0.01732, 0.01728, 0.01748, 0.01774, 0.01784, 0.01782", \
+            "0.01719, 0.01715, 0.01734, 0.01761, 0.01773, 0.01771", \
+            "0.0186, 0.01857, 0.01878, 0.01905, 0.0192, 0.01922", \
+            "0.02202, 0.02199, 0.0222, 0.02253, 0.02272, 0.02277" \
           );
         }
       }
@@ -145,9 +145,9 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002997;
-      rise_capacitance : 0.002997;
-      rise_capacitance_range (0.002997, 0.002997);
+      capacitance : 0.002996;
+      rise_capacitance : 0.002996;
+      rise_capacitance_range (0.002996, 0.002996);
       fall_capacitance : 0.002997;
       fall_capacitance_range (0.002997, 0.002997);
     }

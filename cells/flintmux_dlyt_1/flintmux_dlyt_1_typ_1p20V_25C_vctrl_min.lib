@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "2.732, 2.782, 2.926, 3.169, 3.512, 3.938", \
-            "2.696, 2.746, 2.89, 3.133, 3.476, 3.902", \
-            "2.689, 2.739, 2.882, 3.126, 3.469, 3.894", \
-            "2.828, 2.878, 3.021, 3.265, 3.608, 4.033", \
-            "2.98, 3.03, 3.173, 3.417, 3.76, 4.185" \
+            "2.74, 2.787, 2.931, 3.175, 3.518, 3.943", \
+            "2.709, 2.758, 2.902, 3.146, 3.489, 3.914", \
+            "2.7, 2.75, 2.893, 3.137, 3.48, 3.905", \
+            "2.807, 2.857, 3, 3.244, 3.587, 4.012", \
+            "3.016, 3.066, 3.209, 3.453, 3.796, 4.221" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2892, 0.3111, 0.3972, 0.5606, 0.8309, 1.32", \
-            "0.2896, 0.3114, 0.3973, 0.5606, 0.8311, 1.32", \
-            "0.2896, 0.3116, 0.3975, 0.5608, 0.831, 1.32", \
-            "0.2895, 0.3115, 0.3973, 0.5606, 0.8311, 1.32", \
-            "0.2899, 0.312, 0.3978, 0.561, 0.8311, 1.321" \
+            "0.2892, 0.3113, 0.3974, 0.5607, 0.8309, 1.32", \
+            "0.2898, 0.3115, 0.3974, 0.5607, 0.8311, 1.32", \
+            "0.2897, 0.3117, 0.3975, 0.5608, 0.831, 1.32", \
+            "0.29, 0.3117, 0.3976, 0.5609, 0.8312, 1.32", \
+            "0.2901, 0.3118, 0.3976, 0.5609, 0.831, 1.32" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "2.761, 2.811, 2.949, 3.176, 3.489, 3.855", \
-            "2.724, 2.774, 2.911, 3.138, 3.45, 3.817", \
-            "2.714, 2.764, 2.901, 3.128, 3.441, 3.807", \
-            "2.801, 2.851, 2.989, 3.216, 3.528, 3.895", \
-            "2.877, 2.927, 3.064, 3.291, 3.604, 3.97" \
+            "2.772, 2.82, 2.958, 3.185, 3.497, 3.864", \
+            "2.734, 2.784, 2.921, 3.148, 3.461, 3.827", \
+            "2.716, 2.766, 2.904, 3.131, 3.443, 3.809", \
+            "2.773, 2.823, 2.961, 3.188, 3.5, 3.866", \
+            "2.906, 2.956, 3.093, 3.32, 3.632, 3.999" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2825, 0.3046, 0.3816, 0.5172, 0.725, 1.061", \
-            "0.2826, 0.3047, 0.3813, 0.5173, 0.7249, 1.061", \
-            "0.283, 0.3048, 0.3814, 0.5174, 0.725, 1.06", \
-            "0.2828, 0.3048, 0.3814, 0.5174, 0.725, 1.061", \
-            "0.2831, 0.305, 0.3816, 0.5176, 0.725, 1.061" \
+            "0.2825, 0.3047, 0.3816, 0.5173, 0.725, 1.061", \
+            "0.283, 0.3051, 0.3816, 0.5174, 0.7249, 1.061", \
+            "0.2826, 0.3047, 0.3814, 0.5173, 0.7251, 1.06", \
+            "0.2831, 0.3047, 0.3814, 0.5174, 0.7249, 1.061", \
+            "0.2821, 0.3043, 0.3809, 0.5165, 0.7243, 1.06" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02091, 0.0192, 0.01624, 0.01477, 0.01424, 0.01409", \
-            "0.02072, 0.01895, 0.016, 0.01454, 0.014, 0.01385", \
-            "0.0206, 0.01882, 0.01587, 0.0144, 0.01387, 0.01372", \
-            "0.02104, 0.01926, 0.01629, 0.01483, 0.01429, 0.01414", \
-            "0.02194, 0.02015, 0.01718, 0.01571, 0.01518, 0.01503" \
+            "0.02094, 0.0192, 0.01623, 0.01476, 0.01423, 0.01408", \
+            "0.02081, 0.01904, 0.01609, 0.01462, 0.01409, 0.01394", \
+            "0.02063, 0.01884, 0.01588, 0.01442, 0.01388, 0.01374", \
+            "0.02092, 0.01913, 0.01616, 0.01469, 0.01416, 0.01401", \
+            "0.02207, 0.02029, 0.01732, 0.01585, 0.01531, 0.01517" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02495, 0.02351, 0.02052, 0.01896, 0.01847, 0.01833", \
-            "0.02485, 0.02326, 0.02042, 0.01885, 0.01838, 0.01823", \
-            "0.0248, 0.0232, 0.02032, 0.01876, 0.01828, 0.01814", \
-            "0.0253, 0.02366, 0.02077, 0.0192, 0.01871, 0.01859", \
-            "0.02616, 0.02452, 0.02162, 0.02005, 0.01956, 0.01944" \
+            "0.02499, 0.02359, 0.0207, 0.01913, 0.01862, 0.01851", \
+            "0.02488, 0.02329, 0.02045, 0.01888, 0.01839, 0.01826", \
+            "0.02483, 0.0232, 0.02033, 0.01876, 0.01827, 0.01814", \
+            "0.02509, 0.02345, 0.02056, 0.01899, 0.0185, 0.01838", \
+            "0.02603, 0.02439, 0.02151, 0.01995, 0.01947, 0.01935" \
           );
         }
       }
@@ -145,11 +145,11 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002972;
-      rise_capacitance : 0.002981;
-      rise_capacitance_range (0.002981, 0.002981);
-      fall_capacitance : 0.002963;
-      fall_capacitance_range (0.002963, 0.002963);
+      capacitance : 0.002968;
+      rise_capacitance : 0.00298;
+      rise_capacitance_range (0.00298, 0.00298);
+      fall_capacitance : 0.002956;
+      fall_capacitance_range (0.002956, 0.002956);
     }
     pin (VBN) {
       direction : "input";

@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04034, 0.05619, 0.1085, 0.2436, 0.5452, 1.051", \
-            "0.06319, 0.0784, 0.1311, 0.2671, 0.5697, 1.074", \
-            "0.09635, 0.1123, 0.1642, 0.3005, 0.6043, 1.109", \
-            "0.1545, 0.1763, 0.2321, 0.3687, 0.6726, 1.178", \
-            "0.1964, 0.222, 0.2873, 0.4271, 0.735, 1.241" \
+            "0.04313, 0.05892, 0.1114, 0.2468, 0.5504, 1.055", \
+            "0.07135, 0.08694, 0.1397, 0.2757, 0.5796, 1.084", \
+            "0.1253, 0.1462, 0.2018, 0.337, 0.6403, 1.145", \
+            "0.2449, 0.2781, 0.3643, 0.521, 0.8277, 1.332", \
+            "0.3129, 0.3554, 0.4669, 0.666, 0.9975, 1.506" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01753, 0.03654, 0.1081, 0.299, 0.7286, 1.444", \
-            "0.01891, 0.03713, 0.1083, 0.2992, 0.7286, 1.444", \
-            "0.02552, 0.04065, 0.1092, 0.2997, 0.7288, 1.444", \
-            "0.04271, 0.05914, 0.118, 0.3036, 0.7304, 1.445", \
-            "0.05989, 0.07784, 0.1352, 0.314, 0.7377, 1.448" \
+            "0.0179, 0.03666, 0.1081, 0.299, 0.7285, 1.444", \
+            "0.02164, 0.0385, 0.1087, 0.2992, 0.7287, 1.444", \
+            "0.035, 0.05182, 0.1137, 0.3004, 0.7289, 1.444", \
+            "0.07181, 0.09626, 0.166, 0.3287, 0.7359, 1.446", \
+            "0.109, 0.1399, 0.227, 0.3984, 0.7743, 1.458" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04033, 0.05207, 0.08913, 0.1842, 0.3964, 0.7519", \
-            "0.06386, 0.07577, 0.1133, 0.2092, 0.4215, 0.7763", \
-            "0.09593, 0.1094, 0.1476, 0.2437, 0.4574, 0.8121", \
-            "0.1495, 0.168, 0.2128, 0.3106, 0.5248, 0.8798", \
-            "0.1849, 0.207, 0.2611, 0.3648, 0.5844, 0.9414" \
+            "0.04262, 0.05445, 0.09161, 0.1869, 0.4003, 0.7554", \
+            "0.07027, 0.08285, 0.1208, 0.2168, 0.4299, 0.7846", \
+            "0.1229, 0.1404, 0.184, 0.2803, 0.4926, 0.8473", \
+            "0.2246, 0.2543, 0.328, 0.4545, 0.6782, 1.034", \
+            "0.2538, 0.2925, 0.3897, 0.5564, 0.8163, 1.185" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01317, 0.02562, 0.07367, 0.2026, 0.4926, 0.9759", \
-            "0.01523, 0.02708, 0.07402, 0.2027, 0.4926, 0.9759", \
-            "0.02202, 0.03231, 0.07613, 0.2041, 0.4931, 0.9759", \
-            "0.03974, 0.05096, 0.08887, 0.2098, 0.4961, 0.9774", \
-            "0.05734, 0.06985, 0.1083, 0.223, 0.5063, 0.9828" \
+            "0.01359, 0.02588, 0.07371, 0.2025, 0.4926, 0.9758", \
+            "0.0175, 0.02883, 0.07508, 0.2032, 0.4929, 0.9758", \
+            "0.03045, 0.04229, 0.08296, 0.2058, 0.4936, 0.9761", \
+            "0.06877, 0.08741, 0.1375, 0.2464, 0.5093, 0.9799", \
+            "0.1073, 0.1329, 0.1984, 0.3203, 0.5665, 1.008" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02583, 0.03951, 0.09018, 0.2244, 0.5272, 1.032", \
-            "0.04085, 0.05947, 0.1128, 0.2474, 0.5501, 1.055", \
-            "0.04096, 0.07813, 0.1622, 0.3111, 0.6146, 1.119", \
-            "-0.09045, 0.004352, 0.1977, 0.4704, 0.8579, 1.375", \
-            "-0.358, -0.2021, 0.1102, 0.5292, 1.066, 1.691" \
+            "0.0276, 0.04205, 0.09308, 0.2282, 0.5319, 1.036", \
+            "0.04736, 0.07126, 0.1325, 0.2689, 0.5719, 1.077", \
+            "0.04023, 0.09098, 0.2102, 0.3759, 0.6865, 1.192", \
+            "-0.2428, -0.1364, 0.1945, 0.6045, 1.039, 1.592", \
+            "-0.6947, -0.5519, -0.1053, 0.59, 1.31, 1.995" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01762, 0.0364, 0.1082, 0.2992, 0.7289, 1.445", \
-            "0.027, 0.04421, 0.1098, 0.2997, 0.729, 1.445", \
-            "0.05816, 0.08074, 0.1454, 0.3111, 0.7289, 1.445", \
-            "0.1621, 0.2032, 0.2986, 0.4739, 0.8218, 1.47", \
-            "0.28, 0.3404, 0.4728, 0.6867, 1.055, 1.632" \
+            "0.01917, 0.03754, 0.1084, 0.2993, 0.7291, 1.445", \
+            "0.03476, 0.05511, 0.118, 0.3013, 0.7294, 1.445", \
+            "0.07613, 0.1172, 0.1854, 0.3322, 0.7374, 1.447", \
+            "0.1692, 0.2344, 0.452, 0.629, 0.9014, 1.529", \
+            "0.2806, 0.344, 0.6016, 1.047, 1.299, 1.781" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03752, 0.04798, 0.08407, 0.179, 0.3913, 0.7467", \
-            "0.05848, 0.06943, 0.106, 0.2017, 0.4144, 0.7691", \
-            "0.08467, 0.09709, 0.1346, 0.2304, 0.4445, 0.7993", \
-            "0.1252, 0.1433, 0.1873, 0.2855, 0.5, 0.8552", \
-            "0.1464, 0.1709, 0.2243, 0.3281, 0.5467, 0.9037" \
+            "0.04009, 0.05065, 0.08677, 0.1819, 0.3966, 0.7523", \
+            "0.06516, 0.07648, 0.1133, 0.209, 0.4224, 0.7772", \
+            "0.1054, 0.1202, 0.1605, 0.2558, 0.4684, 0.8232", \
+            "0.1546, 0.1851, 0.2516, 0.3667, 0.5872, 0.9433", \
+            "0.1575, 0.207, 0.3092, 0.4607, 0.7037, 1.068" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01301, 0.02576, 0.07371, 0.2026, 0.4928, 0.9761", \
-            "0.01385, 0.0265, 0.07411, 0.2027, 0.493, 0.9761", \
-            "0.01673, 0.02875, 0.07494, 0.2034, 0.493, 0.9761", \
-            "0.02692, 0.03886, 0.08153, 0.2062, 0.4946, 0.9769", \
-            "0.03826, 0.05104, 0.09247, 0.2133, 0.4998, 0.9798" \
+            "0.01315, 0.02587, 0.07374, 0.2026, 0.4927, 0.9762", \
+            "0.0146, 0.02706, 0.07446, 0.2031, 0.493, 0.9761", \
+            "0.02073, 0.03297, 0.07755, 0.2038, 0.4934, 0.9763", \
+            "0.04676, 0.06345, 0.1095, 0.2241, 0.5002, 0.9781", \
+            "0.07973, 0.1031, 0.1579, 0.2702, 0.5294, 0.9913" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02906, 0.02906, 0.02906, 0.02906, 0.02906, 0.02906", \
-            "0.04865, 0.04865, 0.04865, 0.04865, 0.04865, 0.04865", \
-            "0.06873, 0.06873, 0.06873, 0.06873, 0.06873, 0.06873", \
-            "0.1066, 0.1066, 0.1066, 0.1066, 0.1066, 0.1066", \
-            "0.1324, 0.1324, 0.1324, 0.1324, 0.1324, 0.1324" \
+            "0.03095, 0.03095, 0.03095, 0.03095, 0.03095, 0.03095", \
+            "0.05072, 0.05072, 0.05072, 0.05072, 0.05072, 0.05072", \
+            "0.08335, 0.08335, 0.08335, 0.08335, 0.08335, 0.08335", \
+            "0.1624, 0.1624, 0.1624, 0.1624, 0.1624, 0.1624", \
+            "0.2075, 0.2075, 0.2075, 0.2075, 0.2075, 0.2075" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01453, 0.01453, 0.01453, 0.01453, 0.01453, 0.01453", \
-            "0.03096, 0.03096, 0.03096, 0.03096, 0.03096, 0.03096", \
-            "0.05832, 0.05832, 0.05832, 0.05832, 0.05832, 0.05832", \
-            "0.1443, 0.1443, 0.1443, 0.1443, 0.1443, 0.1443", \
-            "0.2403, 0.2403, 0.2403, 0.2403, 0.2403, 0.2403" \
+            "0.01649, 0.01649, 0.01649, 0.01649, 0.01649, 0.01649", \
+            "0.03245, 0.03245, 0.03245, 0.03245, 0.03245, 0.03245", \
+            "0.07289, 0.07289, 0.07289, 0.07289, 0.07289, 0.07289", \
+            "0.2369, 0.2369, 0.2369, 0.2369, 0.2369, 0.2369", \
+            "0.4566, 0.4566, 0.4566, 0.4566, 0.4566, 0.4566" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01712, 0.01712, 0.01712, 0.01712, 0.01712, 0.01712", \
-            "0.02273, 0.02273, 0.02273, 0.02273, 0.02273, 0.02273", \
-            "0.04533, 0.04533, 0.04533, 0.04533, 0.04533, 0.04533", \
-            "0.1387, 0.1387, 0.1387, 0.1387, 0.1387, 0.1387", \
-            "0.2722, 0.2722, 0.2722, 0.2722, 0.2722, 0.2722" \
+            "0.01646, 0.01646, 0.01646, 0.01646, 0.01646, 0.01646", \
+            "0.02293, 0.02293, 0.02293, 0.02293, 0.02293, 0.02293", \
+            "0.08044, 0.08044, 0.08044, 0.08044, 0.08044, 0.08044", \
+            "0.3991, 0.3991, 0.3991, 0.3991, 0.3991, 0.3991", \
+            "0.7054, 0.7054, 0.7054, 0.7054, 0.7054, 0.7054" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02295, 0.02295, 0.02295, 0.02295, 0.02295, 0.02295", \
-            "0.07797, 0.07797, 0.07797, 0.07797, 0.07797, 0.07797", \
-            "0.2495, 0.2495, 0.2495, 0.2495, 0.2495, 0.2495", \
-            "0.9406, 0.9406, 0.9406, 0.9406, 0.9406, 0.9406", \
-            "1.871, 1.871, 1.871, 1.871, 1.871, 1.871" \
+            "0.01949, 0.01949, 0.01949, 0.01949, 0.01949, 0.01949", \
+            "0.07058, 0.07058, 0.07058, 0.07058, 0.07058, 0.07058", \
+            "0.2696, 0.2696, 0.2696, 0.2696, 0.2696, 0.2696", \
+            "1.2, 1.2, 1.2, 1.2, 1.2, 1.2", \
+            "2.381, 2.381, 2.381, 2.381, 2.381, 2.381" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005296, 0.005816, 0.006208, 0.006129, 0.006238, 0.006559", \
-            "0.005189, 0.005495, 0.006005, 0.006738, 0.006468, 0.006524", \
-            "0.007642, 0.007737, 0.008082, 0.00855, 0.008922, 0.008998", \
-            "0.02074, 0.02048, 0.02043, 0.02067, 0.02094, 0.02109", \
-            "0.03953, 0.03882, 0.0384, 0.03835, 0.03852, 0.03867" \
+            "0.005312, 0.005813, 0.00629, 0.006618, 0.006581, 0.006492", \
+            "0.005282, 0.005538, 0.006062, 0.006654, 0.006321, 0.006359", \
+            "0.01018, 0.01015, 0.01048, 0.01095, 0.01128, 0.01139", \
+            "0.03793, 0.03705, 0.03613, 0.0359, 0.03604, 0.03618", \
+            "0.07624, 0.07504, 0.07298, 0.07157, 0.07094, 0.07076" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01369, 0.0142, 0.01458, 0.01452, 0.01454, 0.01437", \
-            "0.01379, 0.01413, 0.01461, 0.01531, 0.01497, 0.01486", \
-            "0.01642, 0.01654, 0.01696, 0.01741, 0.01774, 0.01768", \
-            "0.02978, 0.02941, 0.02942, 0.02972, 0.02993, 0.02999", \
-            "0.04871, 0.04787, 0.04738, 0.04744, 0.04765, 0.04777" \
+            "0.01372, 0.01422, 0.01466, 0.01478, 0.01432, 0.01441", \
+            "0.01375, 0.01406, 0.01458, 0.01488, 0.01484, 0.01472", \
+            "0.01813, 0.01827, 0.01881, 0.0193, 0.01951, 0.01949", \
+            "0.04506, 0.04447, 0.04411, 0.04449, 0.04483, 0.04494", \
+            "0.08388, 0.08297, 0.0813, 0.08041, 0.08025, 0.08023" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01952, 0.01953, 0.01946, 0.0195, 0.01972, 0.01972", \
-            "0.01999, 0.01999, 0.02011, 0.02045, 0.02048, 0.02048", \
-            "0.02278, 0.02278, 0.0228, 0.02306, 0.023, 0.023", \
-            "0.03576, 0.03574, 0.03572, 0.0357, 0.0357, 0.0357", \
-            "0.05372, 0.0537, 0.05367, 0.05365, 0.05365, 0.05364" \
+            "0.01959, 0.0196, 0.01958, 0.01943, 0.01952, 0.01952", \
+            "0.02016, 0.02017, 0.02022, 0.02015, 0.02014, 0.02013", \
+            "0.02512, 0.02524, 0.02518, 0.02517, 0.02516, 0.02515", \
+            "0.0486, 0.05028, 0.05024, 0.04894, 0.04887, 0.04884", \
+            "0.08001, 0.08365, 0.08721, 0.08321, 0.08129, 0.08111" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01944, 0.01944, 0.01942, 0.01931, 0.01927, 0.01959", \
-            "0.0199, 0.0199, 0.01993, 0.0205, 0.01992, 0.01992", \
-            "0.02267, 0.02267, 0.02266, 0.0227, 0.02308, 0.02308", \
-            "0.03555, 0.03556, 0.03556, 0.03553, 0.03567, 0.03567", \
-            "0.05343, 0.05344, 0.05346, 0.05345, 0.05345, 0.05345" \
+            "0.0195, 0.0195, 0.0195, 0.01926, 0.01878, 0.01935", \
+            "0.01994, 0.01996, 0.02, 0.02025, 0.0201, 0.0201", \
+            "0.02358, 0.02402, 0.02452, 0.02458, 0.02454, 0.02454", \
+            "0.04408, 0.04455, 0.04575, 0.04723, 0.04773, 0.04775", \
+            "0.07511, 0.07552, 0.0764, 0.07776, 0.07898, 0.07928" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004807;
-      rise_capacitance : 0.004807;
-      rise_capacitance_range (0.004807, 0.004807);
-      fall_capacitance : 0.004807;
-      fall_capacitance_range (0.004807, 0.004807);
+      capacitance : 0.004793;
+      rise_capacitance : 0.004791;
+      rise_capacitance_range (0.004773, 0.004809);
+      fall_capacitance : 0.004795;
+      fall_capacitance_range (0.00479, 0.004799);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0005301");
+          values ("-0.0004624");
         }
         fall_power (scalar) {
-          values ("0.009655");
+          values ("0.009691");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00751;
-      rise_capacitance : 0.007509;
-      rise_capacitance_range (0.007478, 0.007541);
-      fall_capacitance : 0.00751;
-      fall_capacitance_range (0.007479, 0.007542);
+      capacitance : 0.007515;
+      rise_capacitance : 0.007526;
+      rise_capacitance_range (0.007491, 0.007561);
+      fall_capacitance : 0.007503;
+      fall_capacitance_range (0.007476, 0.00753);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08898, 0.1279, 0.2576, 0.5952, 1.356, 2.621", \
-            "0.1219, 0.1599, 0.2904, 0.6282, 1.388, 2.653", \
-            "0.1911, 0.228, 0.359, 0.6993, 1.46, 2.725", \
-            "0.3236, 0.3671, 0.4959, 0.8356, 1.596, 2.862", \
-            "0.4163, 0.4709, 0.6056, 0.9433, 1.703, 2.969" \
+            "0.09331, 0.1322, 0.2623, 0.6007, 1.36, 2.626", \
+            "0.1334, 0.1714, 0.3025, 0.6424, 1.402, 2.668", \
+            "0.2234, 0.2631, 0.3935, 0.733, 1.493, 2.759", \
+            "0.4481, 0.5134, 0.6674, 1.007, 1.766, 3.032", \
+            "0.6422, 0.7297, 0.9369, 1.301, 2.06, 3.325" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04216, 0.08864, 0.2629, 0.7275, 1.773, 3.514", \
-            "0.04221, 0.08867, 0.2631, 0.7277, 1.773, 3.514", \
-            "0.04703, 0.0906, 0.2634, 0.7277, 1.773, 3.514", \
-            "0.07608, 0.109, 0.2678, 0.7297, 1.773, 3.514", \
-            "0.1049, 0.1393, 0.2792, 0.733, 1.775, 3.515" \
+            "0.04224, 0.08865, 0.2629, 0.7274, 1.773, 3.514", \
+            "0.04438, 0.08955, 0.2632, 0.7277, 1.773, 3.514", \
+            "0.05884, 0.09696, 0.2648, 0.7281, 1.773, 3.514", \
+            "0.1169, 0.1597, 0.296, 0.7333, 1.774, 3.515", \
+            "0.1735, 0.2306, 0.3765, 0.7642, 1.778, 3.516" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08841, 0.1158, 0.2039, 0.4315, 0.9451, 1.799", \
-            "0.1217, 0.1488, 0.2375, 0.4654, 0.9781, 1.832", \
-            "0.1945, 0.2227, 0.3128, 0.5424, 1.055, 1.909", \
-            "0.3268, 0.3631, 0.4562, 0.6856, 1.199, 2.053", \
-            "0.4183, 0.4636, 0.5672, 0.7962, 1.309, 2.163" \
+            "0.09131, 0.1188, 0.207, 0.4359, 0.9485, 1.802", \
+            "0.1301, 0.1579, 0.247, 0.4764, 0.989, 1.843", \
+            "0.22, 0.2516, 0.3429, 0.5722, 1.085, 1.939", \
+            "0.4459, 0.4999, 0.6224, 0.8588, 1.371, 2.224", \
+            "0.6405, 0.7151, 0.8869, 1.166, 1.685, 2.538" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03061, 0.05987, 0.1722, 0.4732, 1.15, 2.279", \
-            "0.03089, 0.06007, 0.1723, 0.4734, 1.15, 2.279", \
-            "0.03863, 0.06475, 0.1736, 0.4733, 1.15, 2.279", \
-            "0.0684, 0.08981, 0.1835, 0.4774, 1.152, 2.279", \
-            "0.09715, 0.1202, 0.2023, 0.4831, 1.156, 2.281" \
+            "0.03081, 0.05997, 0.1722, 0.4732, 1.15, 2.278", \
+            "0.03373, 0.06185, 0.1727, 0.4735, 1.15, 2.279", \
+            "0.04845, 0.0729, 0.1773, 0.4747, 1.15, 2.279", \
+            "0.1058, 0.1357, 0.2224, 0.4886, 1.154, 2.28", \
+            "0.1643, 0.2061, 0.3074, 0.5427, 1.169, 2.284" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05375, 0.08734, 0.2126, 0.5463, 1.298, 2.55", \
-            "0.08521, 0.1192, 0.2448, 0.5784, 1.33, 2.582", \
-            "0.1367, 0.1883, 0.3261, 0.6606, 1.412, 2.664", \
-            "0.1758, 0.2987, 0.5606, 0.9774, 1.734, 2.987", \
-            "0.1002, 0.3054, 0.7191, 1.303, 2.159, 3.416" \
+            "0.05601, 0.08992, 0.2157, 0.5511, 1.302, 2.555", \
+            "0.09429, 0.1347, 0.2638, 0.5982, 1.35, 2.602", \
+            "0.1681, 0.242, 0.4084, 0.7516, 1.504, 2.756", \
+            "0.1841, 0.3779, 0.7887, 1.26, 2.055, 3.313", \
+            "-0.003248, 0.3044, 1.033, 1.77, 2.702, 4.008" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04225, 0.08839, 0.2632, 0.7283, 1.775, 3.518", \
-            "0.04475, 0.08896, 0.2638, 0.7283, 1.775, 3.518", \
-            "0.07513, 0.1185, 0.2717, 0.7284, 1.774, 3.518", \
-            "0.195, 0.261, 0.427, 0.8008, 1.778, 3.518", \
-            "0.341, 0.4321, 0.6385, 1.026, 1.882, 3.527" \
+            "0.04285, 0.08874, 0.2633, 0.7285, 1.775, 3.518", \
+            "0.05461, 0.09918, 0.2659, 0.7286, 1.775, 3.518", \
+            "0.1086, 0.1614, 0.3019, 0.7355, 1.776, 3.519", \
+            "0.2952, 0.4403, 0.5864, 0.8785, 1.825, 3.531", \
+            "0.4519, 0.6807, 1.033, 1.201, 2.007, 3.615" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0831, 0.1078, 0.194, 0.4212, 0.9352, 1.787", \
-            "0.1172, 0.1419, 0.2284, 0.4554, 0.9669, 1.819", \
-            "0.182, 0.2083, 0.2963, 0.5244, 1.036, 1.888", \
-            "0.295, 0.3281, 0.4207, 0.6501, 1.163, 2.015", \
-            "0.3715, 0.4132, 0.5155, 0.7474, 1.261, 2.114" \
+            "0.08643, 0.1112, 0.1975, 0.4256, 0.9379, 1.79", \
+            "0.1272, 0.1525, 0.2396, 0.4678, 0.9792, 1.831", \
+            "0.2105, 0.2385, 0.3272, 0.5559, 1.067, 1.92", \
+            "0.3908, 0.4355, 0.5439, 0.7778, 1.291, 2.144", \
+            "0.5189, 0.5864, 0.7335, 0.9932, 1.512, 2.367" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03041, 0.06019, 0.1723, 0.4735, 1.151, 2.28", \
-            "0.03046, 0.06022, 0.1727, 0.4738, 1.151, 2.28", \
-            "0.03341, 0.06253, 0.1735, 0.4735, 1.151, 2.28", \
-            "0.04654, 0.07354, 0.1776, 0.4756, 1.152, 2.281", \
-            "0.06202, 0.08908, 0.1868, 0.4775, 1.154, 2.282" \
+            "0.03046, 0.06023, 0.1723, 0.4735, 1.151, 2.28", \
+            "0.03149, 0.06114, 0.1729, 0.4739, 1.151, 2.28", \
+            "0.03689, 0.06532, 0.1748, 0.4745, 1.151, 2.28", \
+            "0.06554, 0.09503, 0.1936, 0.4796, 1.153, 2.281", \
+            "0.1039, 0.1401, 0.2408, 0.5048, 1.159, 2.283" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05784, 0.05784, 0.05784, 0.05784, 0.05784, 0.05784", \
-            "0.09103, 0.09103, 0.09103, 0.09103, 0.09103, 0.09103", \
-            "0.1368, 0.1368, 0.1368, 0.1368, 0.1368, 0.1368", \
-            "0.2113, 0.2113, 0.2113, 0.2113, 0.2113, 0.2113", \
-            "0.2631, 0.2631, 0.2631, 0.2631, 0.2631, 0.2631" \
+            "0.06177, 0.06177, 0.06177, 0.06177, 0.06177, 0.06177", \
+            "0.0945, 0.0945, 0.0945, 0.0945, 0.0945, 0.0945", \
+            "0.1419, 0.1419, 0.1419, 0.1419, 0.1419, 0.1419", \
+            "0.2669, 0.2669, 0.2669, 0.2669, 0.2669, 0.2669", \
+            "0.3686, 0.3686, 0.3686, 0.3686, 0.3686, 0.3686" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03199, 0.03199, 0.03199, 0.03199, 0.03199, 0.03199", \
-            "0.04984, 0.04984, 0.04984, 0.04984, 0.04984, 0.04984", \
-            "0.09283, 0.09283, 0.09283, 0.09283, 0.09283, 0.09283", \
-            "0.2099, 0.2099, 0.2099, 0.2099, 0.2099, 0.2099", \
-            "0.3361, 0.3361, 0.3361, 0.3361, 0.3361, 0.3361" \
+            "0.03406, 0.03406, 0.03406, 0.03406, 0.03406, 0.03406", \
+            "0.05419, 0.05419, 0.05419, 0.05419, 0.05419, 0.05419", \
+            "0.0958, 0.0958, 0.0958, 0.0958, 0.0958, 0.0958", \
+            "0.2678, 0.2678, 0.2678, 0.2678, 0.2678, 0.2678", \
+            "0.4862, 0.4862, 0.4862, 0.4862, 0.4862, 0.4862" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03369, 0.03369, 0.03369, 0.03369, 0.03369, 0.03369", \
-            "0.03965, 0.03965, 0.03965, 0.03965, 0.03965, 0.03965", \
-            "0.03699, 0.03699, 0.03699, 0.03699, 0.03699, 0.03699", \
-            "0.04763, 0.04763, 0.04763, 0.04763, 0.04763, 0.04763", \
-            "0.06261, 0.06261, 0.06261, 0.06261, 0.06261, 0.06261" \
+            "0.03518, 0.03518, 0.03518, 0.03518, 0.03518, 0.03518", \
+            "0.03762, 0.03762, 0.03762, 0.03762, 0.03762, 0.03762", \
+            "0.03688, 0.03688, 0.03688, 0.03688, 0.03688, 0.03688", \
+            "0.0539, 0.0539, 0.0539, 0.0539, 0.0539, 0.0539", \
+            "0.1029, 0.1029, 0.1029, 0.1029, 0.1029, 0.1029" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03435, 0.03435, 0.03435, 0.03435, 0.03435, 0.03435", \
-            "0.09255, 0.09255, 0.09255, 0.09255, 0.09255, 0.09255", \
-            "0.2481, 0.2481, 0.2481, 0.2481, 0.2481, 0.2481", \
-            "0.8945, 0.8945, 0.8945, 0.8945, 0.8945, 0.8945", \
-            "1.757, 1.757, 1.757, 1.757, 1.757, 1.757" \
+            "0.03273, 0.03273, 0.03273, 0.03273, 0.03273, 0.03273", \
+            "0.07898, 0.07898, 0.07898, 0.07898, 0.07898, 0.07898", \
+            "0.2232, 0.2232, 0.2232, 0.2232, 0.2232, 0.2232", \
+            "0.8521, 0.8521, 0.8521, 0.8521, 0.8521, 0.8521", \
+            "1.759, 1.759, 1.759, 1.759, 1.759, 1.759" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003863, 0.004183, 0.004338, 0.004278, 0.004334, 0.004336", \
-            "0.003458, 0.003699, 0.003964, 0.003997, 0.004028, 0.004038", \
-            "0.003438, 0.003598, 0.003872, 0.004059, 0.004145, 0.004177", \
-            "0.004863, 0.004911, 0.00509, 0.005309, 0.005462, 0.005534", \
-            "0.007275, 0.007248, 0.007341, 0.007529, 0.007699, 0.007795" \
+            "0.003941, 0.004269, 0.00453, 0.00461, 0.004272, 0.004273", \
+            "0.003456, 0.003704, 0.004059, 0.00433, 0.004373, 0.004387", \
+            "0.003477, 0.003601, 0.003891, 0.004134, 0.00423, 0.004265", \
+            "0.006447, 0.00637, 0.006465, 0.006715, 0.006912, 0.007008", \
+            "0.0118, 0.01151, 0.0114, 0.01156, 0.01177, 0.0119" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008936, 0.009239, 0.009407, 0.009372, 0.009122, 0.009075", \
-            "0.008589, 0.008855, 0.009066, 0.0091, 0.009066, 0.009024", \
-            "0.008573, 0.008767, 0.00908, 0.009294, 0.009339, 0.00932", \
-            "0.009932, 0.009986, 0.01021, 0.01045, 0.01057, 0.01059", \
-            "0.01229, 0.01224, 0.01236, 0.01259, 0.01275, 0.0128" \
+            "0.009005, 0.009328, 0.009499, 0.009524, 0.009386, 0.009342", \
+            "0.008583, 0.008862, 0.009172, 0.009268, 0.009293, 0.009275", \
+            "0.008541, 0.008723, 0.009043, 0.009245, 0.009298, 0.009278", \
+            "0.0109, 0.01103, 0.01141, 0.01174, 0.01192, 0.01196", \
+            "0.01639, 0.01625, 0.01633, 0.01667, 0.01693, 0.01704" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01234, 0.01232, 0.01222, 0.01214, 0.01218, 0.01218", \
-            "0.01209, 0.01208, 0.01199, 0.012, 0.012, 0.012", \
-            "0.01226, 0.01226, 0.01226, 0.01224, 0.01224, 0.01224", \
-            "0.01373, 0.01373, 0.01373, 0.01372, 0.01372, 0.01372", \
-            "0.01608, 0.01607, 0.01607, 0.01607, 0.01607, 0.01606" \
+            "0.01242, 0.0124, 0.01247, 0.01206, 0.01231, 0.01231", \
+            "0.01212, 0.01212, 0.01209, 0.01211, 0.01211, 0.01211", \
+            "0.01224, 0.01233, 0.01235, 0.01233, 0.01233, 0.01233", \
+            "0.0147, 0.01505, 0.01528, 0.01532, 0.01532, 0.01531", \
+            "0.0202, 0.02079, 0.02022, 0.02015, 0.02014, 0.02013" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01235, 0.01234, 0.01232, 0.01233, 0.01208, 0.01208", \
-            "0.0121, 0.0121, 0.01205, 0.01204, 0.01204, 0.01204", \
-            "0.01227, 0.01227, 0.01227, 0.0123, 0.0123, 0.0123", \
-            "0.01372, 0.01372, 0.01372, 0.01371, 0.01371, 0.01371", \
-            "0.01604, 0.01604, 0.01604, 0.01604, 0.01604, 0.01604" \
+            "0.01242, 0.01242, 0.01241, 0.01217, 0.01226, 0.01226", \
+            "0.01213, 0.01213, 0.01211, 0.01197, 0.01197, 0.01197", \
+            "0.01218, 0.01227, 0.01229, 0.01229, 0.01229, 0.01229", \
+            "0.01361, 0.01406, 0.01477, 0.01497, 0.01498, 0.01498", \
+            "0.01796, 0.01829, 0.01896, 0.01953, 0.01962, 0.01962" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004365;
-      rise_capacitance : 0.004365;
-      rise_capacitance_range (0.004365, 0.004365);
-      fall_capacitance : 0.004366;
-      fall_capacitance_range (0.004366, 0.004366);
+      capacitance : 0.004361;
+      rise_capacitance : 0.004364;
+      rise_capacitance_range (0.00436, 0.004368);
+      fall_capacitance : 0.004358;
+      fall_capacitance_range (0.004358, 0.004359);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0001602");
+          values ("-0.0001525");
         }
         fall_power (scalar) {
-          values ("0.005828");
+          values ("0.00582");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006852;
-      rise_capacitance : 0.006852;
-      rise_capacitance_range (0.006823, 0.00688);
-      fall_capacitance : 0.006852;
-      fall_capacitance_range (0.006824, 0.006881);
+      capacitance : 0.006851;
+      rise_capacitance : 0.006853;
+      rise_capacitance_range (0.006824, 0.006883);
+      fall_capacitance : 0.006848;
+      fall_capacitance_range (0.006818, 0.006878);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05823, 0.08326, 0.1661, 0.3806, 0.8632, 1.667", \
-            "0.08739, 0.1114, 0.195, 0.4118, 0.8929, 1.697", \
-            "0.1363, 0.16, 0.2431, 0.4596, 0.9429, 1.747", \
-            "0.2235, 0.2546, 0.3376, 0.5532, 1.036, 1.84", \
-            "0.2842, 0.3226, 0.4144, 0.63, 1.113, 1.917" \
+            "0.06179, 0.08672, 0.1698, 0.3849, 0.8688, 1.672", \
+            "0.09652, 0.1207, 0.2043, 0.4209, 0.9035, 1.707", \
+            "0.1675, 0.1959, 0.2792, 0.4954, 0.9784, 1.782", \
+            "0.3378, 0.3856, 0.5016, 0.724, 1.207, 2.01", \
+            "0.4534, 0.515, 0.6716, 0.9366, 1.426, 2.229" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02707, 0.05701, 0.1694, 0.4689, 1.143, 2.266", \
-            "0.02765, 0.0571, 0.1695, 0.4692, 1.143, 2.266", \
-            "0.03371, 0.05966, 0.1703, 0.4693, 1.143, 2.266", \
-            "0.05658, 0.07875, 0.1752, 0.4713, 1.144, 2.266", \
-            "0.07751, 0.103, 0.1894, 0.4764, 1.146, 2.267" \
+            "0.02726, 0.05705, 0.1694, 0.4689, 1.143, 2.266", \
+            "0.03, 0.05822, 0.1698, 0.4692, 1.143, 2.266", \
+            "0.04533, 0.06874, 0.1721, 0.4696, 1.143, 2.266", \
+            "0.09026, 0.124, 0.2165, 0.4817, 1.145, 2.266", \
+            "0.1343, 0.1773, 0.2921, 0.5355, 1.158, 2.268" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05813, 0.07511, 0.1287, 0.2664, 0.5765, 1.092", \
-            "0.08842, 0.1052, 0.1593, 0.2979, 0.6076, 1.123", \
-            "0.1383, 0.1568, 0.2119, 0.3515, 0.6613, 1.178", \
-            "0.2236, 0.2492, 0.3098, 0.4488, 0.7587, 1.275", \
-            "0.282, 0.3136, 0.3853, 0.5277, 0.8386, 1.354" \
+            "0.06057, 0.07763, 0.1313, 0.2696, 0.5807, 1.097", \
+            "0.09479, 0.1124, 0.167, 0.3065, 0.6163, 1.132", \
+            "0.1648, 0.1873, 0.2454, 0.384, 0.6935, 1.209", \
+            "0.3351, 0.3751, 0.4686, 0.628, 0.9405, 1.455", \
+            "0.4316, 0.4857, 0.616, 0.825, 1.162, 1.68" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01895, 0.03669, 0.1049, 0.2881, 0.7005, 1.387", \
-            "0.02009, 0.03717, 0.1052, 0.2888, 0.7005, 1.387", \
-            "0.02822, 0.04307, 0.1074, 0.2895, 0.7004, 1.387", \
-            "0.05112, 0.06542, 0.1184, 0.2931, 0.7032, 1.388", \
-            "0.07264, 0.0892, 0.1389, 0.3027, 0.7072, 1.391" \
+            "0.01922, 0.03686, 0.105, 0.2881, 0.7005, 1.387", \
+            "0.02275, 0.03934, 0.106, 0.2888, 0.7005, 1.387", \
+            "0.03725, 0.05227, 0.1117, 0.2909, 0.701, 1.387", \
+            "0.08349, 0.1067, 0.1667, 0.3173, 0.7079, 1.389", \
+            "0.1293, 0.1612, 0.2404, 0.3903, 0.7429, 1.4" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03713, 0.05877, 0.1393, 0.3529, 0.8351, 1.638", \
-            "0.06171, 0.08594, 0.1668, 0.3812, 0.8631, 1.666", \
-            "0.08969, 0.1325, 0.2376, 0.4549, 0.9372, 1.741", \
-            "0.05456, 0.1609, 0.3824, 0.7124, 1.23, 2.035", \
-            "-0.09853, 0.07717, 0.4313, 0.9172, 1.581, 2.424" \
+            "0.0391, 0.06119, 0.142, 0.3571, 0.8391, 1.642", \
+            "0.07075, 0.101, 0.1878, 0.4034, 0.8854, 1.689", \
+            "0.1063, 0.1697, 0.3042, 0.5363, 1.021, 1.824", \
+            "0.009172, 0.1629, 0.5373, 0.9418, 1.502, 2.325", \
+            "-0.4365, -0.1743, 0.4677, 1.227, 1.968, 2.875" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02711, 0.05683, 0.1695, 0.4692, 1.144, 2.267", \
-            "0.03351, 0.05999, 0.1698, 0.4696, 1.144, 2.267", \
-            "0.06381, 0.09482, 0.1904, 0.4705, 1.144, 2.267", \
-            "0.1719, 0.2236, 0.3477, 0.5967, 1.179, 2.268", \
-            "0.2973, 0.3716, 0.5362, 0.8186, 1.357, 2.339" \
+            "0.02814, 0.05746, 0.1696, 0.4694, 1.144, 2.268", \
+            "0.0421, 0.07121, 0.1748, 0.4701, 1.144, 2.268", \
+            "0.09402, 0.138, 0.2236, 0.485, 1.146, 2.268", \
+            "0.2253, 0.3431, 0.5373, 0.6843, 1.239, 2.302", \
+            "0.3321, 0.4813, 0.9018, 1.116, 1.491, 2.45" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05415, 0.0694, 0.1218, 0.2593, 0.5697, 1.086", \
-            "0.08338, 0.09892, 0.1517, 0.2898, 0.5992, 1.115", \
-            "0.1256, 0.1427, 0.1967, 0.3358, 0.646, 1.162", \
-            "0.1963, 0.2197, 0.2796, 0.4196, 0.73, 1.246", \
-            "0.2417, 0.2723, 0.342, 0.4865, 0.7988, 1.315" \
+            "0.05716, 0.07247, 0.1249, 0.2632, 0.5766, 1.093", \
+            "0.0912, 0.1072, 0.1602, 0.3001, 0.6093, 1.125", \
+            "0.1509, 0.17, 0.2258, 0.3647, 0.6743, 1.19", \
+            "0.2722, 0.3075, 0.3873, 0.5382, 0.8505, 1.367", \
+            "0.3095, 0.3653, 0.4826, 0.6678, 0.9954, 1.515" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01872, 0.03687, 0.105, 0.2883, 0.7006, 1.388", \
-            "0.0193, 0.03721, 0.1052, 0.2887, 0.7006, 1.388", \
-            "0.02227, 0.03965, 0.1065, 0.289, 0.7007, 1.388", \
-            "0.03352, 0.05032, 0.1116, 0.2907, 0.7019, 1.389", \
-            "0.04612, 0.06381, 0.1222, 0.2958, 0.704, 1.39" \
+            "0.01881, 0.03693, 0.105, 0.2883, 0.7007, 1.388", \
+            "0.02004, 0.03805, 0.1057, 0.2886, 0.7008, 1.388", \
+            "0.02587, 0.04304, 0.1079, 0.2899, 0.7011, 1.388", \
+            "0.05251, 0.07321, 0.1346, 0.3013, 0.704, 1.389", \
+            "0.08664, 0.1145, 0.1839, 0.3405, 0.7205, 1.394" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03878, 0.03878, 0.03878, 0.03878, 0.03878, 0.03878", \
-            "0.06559, 0.06559, 0.06559, 0.06559, 0.06559, 0.06559", \
-            "0.09437, 0.09437, 0.09437, 0.09437, 0.09437, 0.09437", \
-            "0.1466, 0.1466, 0.1466, 0.1466, 0.1466, 0.1466", \
-            "0.1805, 0.1805, 0.1805, 0.1805, 0.1805, 0.1805" \
+            "0.04172, 0.04172, 0.04172, 0.04172, 0.04172, 0.04172", \
+            "0.06773, 0.06773, 0.06773, 0.06773, 0.06773, 0.06773", \
+            "0.1063, 0.1063, 0.1063, 0.1063, 0.1063, 0.1063", \
+            "0.2044, 0.2044, 0.2044, 0.2044, 0.2044, 0.2044", \
+            "0.2656, 0.2656, 0.2656, 0.2656, 0.2656, 0.2656" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01957, 0.01957, 0.01957, 0.01957, 0.01957, 0.01957", \
-            "0.03834, 0.03834, 0.03834, 0.03834, 0.03834, 0.03834", \
-            "0.0704, 0.0704, 0.0704, 0.0704, 0.0704, 0.0704", \
-            "0.1682, 0.1682, 0.1682, 0.1682, 0.1682, 0.1682", \
-            "0.2735, 0.2735, 0.2735, 0.2735, 0.2735, 0.2735" \
+            "0.02239, 0.02239, 0.02239, 0.02239, 0.02239, 0.02239", \
+            "0.04029, 0.04029, 0.04029, 0.04029, 0.04029, 0.04029", \
+            "0.08062, 0.08062, 0.08062, 0.08062, 0.08062, 0.08062", \
+            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
+            "0.4558, 0.4558, 0.4558, 0.4558, 0.4558, 0.4558" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02326, 0.02326, 0.02326, 0.02326, 0.02326, 0.02326", \
-            "0.02623, 0.02623, 0.02623, 0.02623, 0.02623, 0.02623", \
-            "0.03505, 0.03505, 0.03505, 0.03505, 0.03505, 0.03505", \
-            "0.0765, 0.0765, 0.0765, 0.0765, 0.0765, 0.0765", \
-            "0.1325, 0.1325, 0.1325, 0.1325, 0.1325, 0.1325" \
+            "0.02365, 0.02365, 0.02365, 0.02365, 0.02365, 0.02365", \
+            "0.02534, 0.02534, 0.02534, 0.02534, 0.02534, 0.02534", \
+            "0.03704, 0.03704, 0.03704, 0.03704, 0.03704, 0.03704", \
+            "0.1884, 0.1884, 0.1884, 0.1884, 0.1884, 0.1884", \
+            "0.4933, 0.4933, 0.4933, 0.4933, 0.4933, 0.4933" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02706, 0.02706, 0.02706, 0.02706, 0.02706, 0.02706", \
-            "0.08083, 0.08083, 0.08083, 0.08083, 0.08083, 0.08083", \
-            "0.2434, 0.2434, 0.2434, 0.2434, 0.2434, 0.2434", \
-            "0.9021, 0.9021, 0.9021, 0.9021, 0.9021, 0.9021", \
-            "1.781, 1.781, 1.781, 1.781, 1.781, 1.781" \
+            "0.02443, 0.02443, 0.02443, 0.02443, 0.02443, 0.02443", \
+            "0.07045, 0.07045, 0.07045, 0.07045, 0.07045, 0.07045", \
+            "0.2249, 0.2249, 0.2249, 0.2249, 0.2249, 0.2249", \
+            "0.9824, 0.9824, 0.9824, 0.9824, 0.9824, 0.9824", \
+            "2.158, 2.158, 2.158, 2.158, 2.158, 2.158" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004561, 0.004985, 0.005245, 0.005194, 0.005474, 0.005482", \
-            "0.004089, 0.004381, 0.004784, 0.004817, 0.004849, 0.004864", \
-            "0.004571, 0.004727, 0.005063, 0.005277, 0.00551, 0.005566", \
-            "0.008568, 0.008558, 0.00871, 0.008984, 0.009185, 0.0093", \
-            "0.01474, 0.01458, 0.01458, 0.01477, 0.01499, 0.01513" \
+            "0.0046, 0.005021, 0.005363, 0.005569, 0.005391, 0.005284", \
+            "0.004076, 0.004346, 0.00479, 0.005237, 0.00524, 0.005255", \
+            "0.004985, 0.005081, 0.005411, 0.00573, 0.005922, 0.005989", \
+            "0.01398, 0.01367, 0.01358, 0.01384, 0.01412, 0.01428", \
+            "0.02773, 0.02706, 0.02641, 0.0263, 0.02646, 0.02662" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01113, 0.01154, 0.01177, 0.01172, 0.01167, 0.01155", \
-            "0.01078, 0.01111, 0.01148, 0.0115, 0.01151, 0.01143", \
-            "0.01131, 0.01151, 0.0119, 0.0121, 0.01215, 0.01216", \
-            "0.01536, 0.01534, 0.01556, 0.01588, 0.01603, 0.01606", \
-            "0.0216, 0.02136, 0.02139, 0.02165, 0.02186, 0.02195" \
+            "0.01119, 0.0116, 0.01188, 0.01193, 0.01115, 0.01189", \
+            "0.01074, 0.01107, 0.01147, 0.01182, 0.01185, 0.01179", \
+            "0.01145, 0.01165, 0.01206, 0.01238, 0.01248, 0.01241", \
+            "0.01979, 0.0197, 0.02007, 0.02058, 0.02089, 0.02099", \
+            "0.03394, 0.0335, 0.03312, 0.03332, 0.03366, 0.03383" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01563, 0.01561, 0.01556, 0.01551, 0.01574, 0.01573", \
-            "0.01552, 0.01553, 0.01556, 0.01556, 0.01557, 0.01557", \
-            "0.01625, 0.01625, 0.01626, 0.0163, 0.0163, 0.0163", \
-            "0.02038, 0.02037, 0.02037, 0.02036, 0.02036, 0.02036", \
-            "0.02644, 0.02643, 0.02642, 0.02642, 0.02642, 0.02641" \
+            "0.01572, 0.01572, 0.01568, 0.01536, 0.01566, 0.01566", \
+            "0.01553, 0.01553, 0.01559, 0.01565, 0.01565, 0.01564", \
+            "0.01661, 0.01677, 0.01681, 0.01685, 0.01685, 0.01685", \
+            "0.02459, 0.02532, 0.02505, 0.02518, 0.02517, 0.02516", \
+            "0.03717, 0.03868, 0.03832, 0.03715, 0.03708, 0.03706" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01558, 0.01558, 0.01557, 0.01555, 0.01572, 0.01571", \
-            "0.01547, 0.01547, 0.01545, 0.0154, 0.01538, 0.01538", \
-            "0.0162, 0.0162, 0.01621, 0.01597, 0.01621, 0.01621", \
-            "0.02028, 0.02028, 0.02029, 0.02029, 0.02027, 0.02027", \
-            "0.02628, 0.02629, 0.0263, 0.02629, 0.0263, 0.0263" \
+            "0.01566, 0.01566, 0.01565, 0.01546, 0.0151, 0.01516", \
+            "0.01546, 0.01546, 0.01551, 0.01582, 0.01586, 0.01587", \
+            "0.01615, 0.01638, 0.01655, 0.01658, 0.01664, 0.01664", \
+            "0.02214, 0.02259, 0.02365, 0.02439, 0.0245, 0.0245", \
+            "0.03339, 0.03375, 0.03454, 0.03558, 0.03607, 0.03612" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.004579;
-      rise_capacitance : 0.004578;
-      rise_capacitance_range (0.004578, 0.004578);
-      fall_capacitance : 0.004579;
-      fall_capacitance_range (0.004579, 0.004579);
+      capacitance : 0.00459;
+      rise_capacitance : 0.004592;
+      rise_capacitance_range (0.00458, 0.004603);
+      fall_capacitance : 0.004588;
+      fall_capacitance_range (0.004587, 0.004588);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0004799");
+          values ("-0.0004776");
         }
         fall_power (scalar) {
-          values ("0.007392");
+          values ("0.007432");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007166;
-      rise_capacitance : 0.007166;
-      rise_capacitance_range (0.007134, 0.007197);
-      fall_capacitance : 0.007167;
-      fall_capacitance_range (0.007135, 0.007198);
+      capacitance : 0.00717;
+      rise_capacitance : 0.007161;
+      rise_capacitance_range (0.007133, 0.007188);
+      fall_capacitance : 0.007179;
+      fall_capacitance_range (0.007148, 0.00721);
     }
   }
 }

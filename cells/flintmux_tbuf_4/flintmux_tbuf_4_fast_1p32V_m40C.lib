@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05826, 0.07689, 0.1288, 0.2597, 0.5528, 1.043", \
-            "0.08509, 0.1038, 0.1561, 0.2874, 0.5809, 1.07", \
-            "0.134, 0.1571, 0.2117, 0.3442, 0.6384, 1.128", \
-            "0.239, 0.276, 0.3431, 0.4775, 0.7723, 1.263", \
-            "0.3336, 0.3841, 0.47, 0.6132, 0.9127, 1.403" \
+            "0.0636, 0.08253, 0.1347, 0.2659, 0.5599, 1.05", \
+            "0.1015, 0.1236, 0.1779, 0.3094, 0.6039, 1.093", \
+            "0.1871, 0.2236, 0.2904, 0.4236, 0.7179, 1.207", \
+            "0.4741, 0.561, 0.693, 0.8571, 1.158, 1.649", \
+            "0.8043, 0.9392, 1.134, 1.355, 1.683, 2.182" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01686, 0.03529, 0.1045, 0.2952, 0.7264, 1.445", \
-            "0.01844, 0.03608, 0.1048, 0.2952, 0.7265, 1.445", \
-            "0.02781, 0.04362, 0.1082, 0.2966, 0.7264, 1.445", \
-            "0.05143, 0.06908, 0.1231, 0.3017, 0.7295, 1.447", \
-            "0.07463, 0.09612, 0.1485, 0.3163, 0.737, 1.45" \
+            "0.01766, 0.03582, 0.1047, 0.2953, 0.7264, 1.445", \
+            "0.02459, 0.04134, 0.1071, 0.296, 0.7266, 1.445", \
+            "0.04558, 0.06535, 0.1193, 0.299, 0.7275, 1.445", \
+            "0.1126, 0.1474, 0.1938, 0.3323, 0.7369, 1.448", \
+            "0.1784, 0.2213, 0.2768, 0.4024, 0.7737, 1.463" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05662, 0.07285, 0.1146, 0.215, 0.4386, 0.8127", \
-            "0.08023, 0.09712, 0.1395, 0.2403, 0.4644, 0.8378", \
-            "0.1152, 0.1358, 0.1815, 0.285, 0.5096, 0.8829", \
-            "0.1695, 0.2018, 0.2597, 0.3662, 0.5923, 0.9675", \
-            "0.1975, 0.2419, 0.3163, 0.4328, 0.665, 1.041" \
+            "0.0604, 0.07693, 0.119, 0.2196, 0.4442, 0.8175", \
+            "0.09168, 0.1107, 0.1557, 0.2577, 0.4822, 0.8555", \
+            "0.1566, 0.1873, 0.2447, 0.35, 0.5754, 0.9489", \
+            "0.2116, 0.2875, 0.4069, 0.5525, 0.7916, 1.168", \
+            "0.1663, 0.2579, 0.4156, 0.61, 0.8833, 1.275" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01473, 0.02904, 0.07873, 0.2152, 0.5263, 1.045", \
-            "0.01696, 0.03037, 0.07917, 0.2156, 0.5264, 1.045", \
-            "0.02538, 0.03788, 0.08426, 0.2187, 0.5269, 1.045", \
-            "0.04705, 0.06141, 0.1009, 0.2257, 0.5322, 1.049", \
-            "0.06876, 0.08619, 0.1259, 0.2426, 0.5427, 1.055" \
+            "0.01535, 0.02956, 0.07901, 0.2153, 0.5265, 1.045", \
+            "0.02118, 0.03479, 0.08286, 0.2171, 0.5266, 1.045", \
+            "0.03962, 0.05583, 0.09717, 0.2234, 0.5299, 1.046", \
+            "0.1005, 0.1312, 0.1732, 0.27, 0.5478, 1.054", \
+            "0.164, 0.202, 0.2512, 0.3458, 0.6016, 1.082" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.07517, 0.09331, 0.1449, 0.2758, 0.5701, 1.059", \
-            "0.09249, 0.1107, 0.1628, 0.2943, 0.5883, 1.077", \
-            "0.1123, 0.1306, 0.1825, 0.315, 0.6077, 1.097", \
-            "0.1353, 0.1544, 0.2067, 0.3386, 0.6322, 1.121", \
-            "0.1353, 0.156, 0.2092, 0.3408, 0.6343, 1.123" \
+            "0.07692, 0.09507, 0.1467, 0.2783, 0.5734, 1.063", \
+            "0.09779, 0.116, 0.1678, 0.3005, 0.594, 1.083", \
+            "0.1301, 0.1487, 0.2004, 0.3313, 0.6248, 1.114", \
+            "0.1332, 0.1552, 0.2088, 0.3397, 0.6326, 1.122", \
+            "0.06868, 0.09473, 0.1516, 0.2832, 0.5769, 1.066" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01803, 0.03622, 0.1048, 0.2953, 0.7266, 1.445", \
-            "0.01812, 0.03634, 0.1048, 0.2958, 0.7265, 1.445", \
-            "0.01823, 0.03648, 0.105, 0.2958, 0.7265, 1.445", \
-            "0.02005, 0.03775, 0.1054, 0.2957, 0.7264, 1.445", \
-            "0.02284, 0.04015, 0.1065, 0.2957, 0.7266, 1.445" \
+            "0.01806, 0.0362, 0.1048, 0.2953, 0.7265, 1.445", \
+            "0.01812, 0.03642, 0.1049, 0.2954, 0.7265, 1.445", \
+            "0.01889, 0.03687, 0.1052, 0.2957, 0.7266, 1.445", \
+            "0.02499, 0.04201, 0.1073, 0.2961, 0.7267, 1.445", \
+            "0.03262, 0.04919, 0.1109, 0.2972, 0.727, 1.445" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06004, 0.07593, 0.1177, 0.2179, 0.4416, 0.8154", \
-            "0.08054, 0.09697, 0.139, 0.2396, 0.4639, 0.8372", \
-            "0.1103, 0.1308, 0.1765, 0.2787, 0.503, 0.8762", \
-            "0.1545, 0.1867, 0.2454, 0.3532, 0.579, 0.9529", \
-            "0.1703, 0.2132, 0.2871, 0.4061, 0.6399, 1.016" \
+            "0.06269, 0.07864, 0.1204, 0.2211, 0.4464, 0.8197", \
+            "0.09442, 0.112, 0.155, 0.2556, 0.4797, 0.853", \
+            "0.1519, 0.1782, 0.2281, 0.3301, 0.5543, 0.9275", \
+            "0.1679, 0.2271, 0.3195, 0.4462, 0.6773, 1.051", \
+            "0.07608, 0.1543, 0.2914, 0.467, 0.7268, 1.11" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01597, 0.03013, 0.07912, 0.2153, 0.5266, 1.045", \
-            "0.01721, 0.03086, 0.07947, 0.2157, 0.5265, 1.046", \
-            "0.02406, 0.03768, 0.084, 0.2175, 0.5267, 1.046", \
-            "0.04382, 0.05902, 0.1012, 0.2263, 0.531, 1.048", \
-            "0.06245, 0.08036, 0.1236, 0.2444, 0.5439, 1.054" \
+            "0.01608, 0.03023, 0.07916, 0.2153, 0.5265, 1.045", \
+            "0.01921, 0.03297, 0.08085, 0.216, 0.5265, 1.046", \
+            "0.03509, 0.04693, 0.08879, 0.219, 0.5277, 1.046", \
+            "0.09007, 0.1089, 0.1453, 0.2504, 0.5382, 1.049", \
+            "0.1423, 0.1722, 0.226, 0.3246, 0.5849, 1.071" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02911, 0.02911, 0.02911, 0.02911, 0.02911, 0.02911", \
-            "0.05665, 0.05665, 0.05665, 0.05665, 0.05665, 0.05665", \
-            "0.09778, 0.09778, 0.09778, 0.09778, 0.09778, 0.09778", \
-            "0.1783, 0.1783, 0.1783, 0.1783, 0.1783, 0.1783", \
-            "0.2453, 0.2453, 0.2453, 0.2453, 0.2453, 0.2453" \
+            "0.03381, 0.03381, 0.03381, 0.03381, 0.03381, 0.03381", \
+            "0.07082, 0.07082, 0.07082, 0.07082, 0.07082, 0.07082", \
+            "0.1437, 0.1437, 0.1437, 0.1437, 0.1437, 0.1437", \
+            "0.3222, 0.3222, 0.3222, 0.3222, 0.3222, 0.3222", \
+            "0.4923, 0.4923, 0.4923, 0.4923, 0.4923, 0.4923" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01568, 0.01568, 0.01568, 0.01568, 0.01568, 0.01568", \
-            "0.04006, 0.04006, 0.04006, 0.04006, 0.04006, 0.04006", \
-            "0.09819, 0.09819, 0.09819, 0.09819, 0.09819, 0.09819", \
-            "0.2759, 0.2759, 0.2759, 0.2759, 0.2759, 0.2759", \
-            "0.4799, 0.4799, 0.4799, 0.4799, 0.4799, 0.4799" \
+            "0.02032, 0.02032, 0.02032, 0.02032, 0.02032, 0.02032", \
+            "0.05304, 0.05304, 0.05304, 0.05304, 0.05304, 0.05304", \
+            "0.1418, 0.1418, 0.1418, 0.1418, 0.1418, 0.1418", \
+            "0.4395, 0.4395, 0.4395, 0.4395, 0.4395, 0.4395", \
+            "0.7993, 0.7993, 0.7993, 0.7993, 0.7993, 0.7993" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04383, 0.04383, 0.04383, 0.04383, 0.04383, 0.04383", \
-            "0.06613, 0.06613, 0.06613, 0.06613, 0.06613, 0.06613", \
-            "0.1002, 0.1002, 0.1002, 0.1002, 0.1002, 0.1002", \
-            "0.1744, 0.1744, 0.1744, 0.1744, 0.1744, 0.1744", \
-            "0.2413, 0.2413, 0.2413, 0.2413, 0.2413, 0.2413" \
+            "0.04623, 0.04623, 0.04623, 0.04623, 0.04623, 0.04623", \
+            "0.07156, 0.07156, 0.07156, 0.07156, 0.07156, 0.07156", \
+            "0.1236, 0.1236, 0.1236, 0.1236, 0.1236, 0.1236", \
+            "0.2674, 0.2674, 0.2674, 0.2674, 0.2674, 0.2674", \
+            "0.421, 0.421, 0.421, 0.421, 0.421, 0.421" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01717, 0.01717, 0.01717, 0.01717, 0.01717, 0.01717", \
-            "0.01979, 0.01979, 0.01979, 0.01979, 0.01979, 0.01979", \
-            "0.0283, 0.0283, 0.0283, 0.0283, 0.0283, 0.0283", \
-            "0.0526, 0.0526, 0.0526, 0.0526, 0.0526, 0.0526", \
-            "0.07617, 0.07617, 0.07617, 0.07617, 0.07617, 0.07617" \
+            "0.01764, 0.01764, 0.01764, 0.01764, 0.01764, 0.01764", \
+            "0.02213, 0.02213, 0.02213, 0.02213, 0.02213, 0.02213", \
+            "0.03909, 0.03909, 0.03909, 0.03909, 0.03909, 0.03909", \
+            "0.09169, 0.09169, 0.09169, 0.09169, 0.09169, 0.09169", \
+            "0.1474, 0.1474, 0.1474, 0.1474, 0.1474, 0.1474" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.011, 0.01192, 0.01253, 0.01244, 0.01231, 0.01289", \
-            "0.01003, 0.01063, 0.01144, 0.01175, 0.01172, 0.01175", \
-            "0.013, 0.0133, 0.01394, 0.01458, 0.01475, 0.01485", \
-            "0.03109, 0.03117, 0.03161, 0.03215, 0.03257, 0.03279", \
-            "0.05752, 0.0576, 0.05801, 0.05855, 0.05902, 0.05931" \
+            "0.01103, 0.0119, 0.01264, 0.01308, 0.01259, 0.01254", \
+            "0.01018, 0.01066, 0.01148, 0.01201, 0.01259, 0.01265", \
+            "0.01841, 0.01844, 0.01902, 0.01978, 0.02022, 0.02039", \
+            "0.06652, 0.06626, 0.06638, 0.06683, 0.06759, 0.06806", \
+            "0.1322, 0.1319, 0.1321, 0.1327, 0.1336, 0.1343" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02951, 0.03056, 0.03101, 0.03079, 0.0298, 0.02983", \
-            "0.02879, 0.02956, 0.03042, 0.0311, 0.0303, 0.02966", \
-            "0.03214, 0.03253, 0.03331, 0.03392, 0.03399, 0.03352", \
-            "0.05084, 0.05092, 0.05147, 0.0521, 0.05247, 0.05238", \
-            "0.07755, 0.0776, 0.07809, 0.07873, 0.07922, 0.07942" \
+            "0.02955, 0.0306, 0.03116, 0.03112, 0.03056, 0.02994", \
+            "0.02874, 0.02948, 0.03037, 0.03081, 0.0308, 0.0303", \
+            "0.03492, 0.03599, 0.03762, 0.03845, 0.03859, 0.03817", \
+            "0.07817, 0.07907, 0.0815, 0.08484, 0.08616, 0.08622", \
+            "0.1447, 0.1456, 0.147, 0.1496, 0.152, 0.1529" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0336, 0.03361, 0.03359, 0.03364, 0.03379, 0.03376", \
-            "0.03404, 0.03403, 0.03416, 0.03412, 0.03423, 0.03422", \
-            "0.03859, 0.03859, 0.03869, 0.03908, 0.03931, 0.03932", \
-            "0.0606, 0.0606, 0.0606, 0.06072, 0.06076, 0.06077", \
-            "0.09143, 0.09143, 0.09143, 0.09133, 0.09131, 0.0913" \
+            "0.03366, 0.03368, 0.03368, 0.03339, 0.03307, 0.03303", \
+            "0.03406, 0.03408, 0.03414, 0.0347, 0.03473, 0.03472", \
+            "0.0407, 0.04102, 0.04121, 0.04171, 0.04176, 0.04177", \
+            "0.07426, 0.07497, 0.0766, 0.07793, 0.078, 0.07799", \
+            "0.1241, 0.1246, 0.126, 0.1282, 0.1292, 0.1292" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03647, 0.0365, 0.03643, 0.03639, 0.03615, 0.03652", \
-            "0.03701, 0.03702, 0.03712, 0.038, 0.03761, 0.03761", \
-            "0.04275, 0.04275, 0.04274, 0.04286, 0.0427, 0.0427", \
-            "0.07335, 0.07337, 0.07339, 0.07341, 0.07347, 0.07347", \
-            "0.1167, 0.1167, 0.1167, 0.1168, 0.1168, 0.1168" \
+            "0.03666, 0.03666, 0.0367, 0.03665, 0.0365, 0.03612", \
+            "0.0373, 0.03731, 0.03732, 0.03766, 0.0374, 0.03741", \
+            "0.04785, 0.04845, 0.04897, 0.04906, 0.04909, 0.04909", \
+            "0.106, 0.107, 0.1091, 0.1114, 0.1121, 0.1122", \
+            "0.1923, 0.1933, 0.1948, 0.1972, 0.1991, 0.1996" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.008532;
-      rise_capacitance : 0.008506;
-      rise_capacitance_range (0.006393, 0.01062);
-      fall_capacitance : 0.008558;
-      fall_capacitance_range (0.006497, 0.01062);
+      capacitance : 0.008548;
+      rise_capacitance : 0.008528;
+      rise_capacitance_range (0.006388, 0.01067);
+      fall_capacitance : 0.008567;
+      fall_capacitance_range (0.006493, 0.01064);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.004896");
+          values ("-0.004889");
         }
         fall_power (scalar) {
-          values ("0.005328");
+          values ("0.005331");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01266;
+      capacitance : 0.01269;
       rise_capacitance : 0.01266;
       rise_capacitance_range (0.01211, 0.01321);
-      fall_capacitance : 0.01266;
-      fall_capacitance_range (0.01211, 0.01321);
+      fall_capacitance : 0.01271;
+      fall_capacitance_range (0.01214, 0.01328);
     }
   }
 }

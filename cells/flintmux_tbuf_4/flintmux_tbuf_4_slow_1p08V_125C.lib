@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1369, 0.1802, 0.306, 0.628, 1.355, 2.565", \
-            "0.1642, 0.2071, 0.3333, 0.6569, 1.383, 2.593", \
-            "0.2513, 0.2964, 0.4232, 0.7473, 1.474, 2.684", \
-            "0.4436, 0.5068, 0.6428, 0.9685, 1.695, 2.905", \
-            "0.5962, 0.6793, 0.8322, 1.157, 1.885, 3.095" \
+            "0.1431, 0.1865, 0.3125, 0.6356, 1.362, 2.572", \
+            "0.1916, 0.2369, 0.3643, 0.688, 1.414, 2.624", \
+            "0.3146, 0.3726, 0.5065, 0.8309, 1.557, 2.767", \
+            "0.6611, 0.7756, 0.9742, 1.309, 2.037, 3.247", \
+            "1.043, 1.216, 1.515, 1.904, 2.636, 3.846" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03876, 0.08244, 0.2504, 0.7114, 1.751, 3.485", \
-            "0.03894, 0.08275, 0.2507, 0.7117, 1.751, 3.485", \
-            "0.0455, 0.08637, 0.2511, 0.7115, 1.751, 3.485", \
-            "0.08301, 0.1176, 0.2636, 0.7163, 1.753, 3.485", \
-            "0.1174, 0.1554, 0.2838, 0.7213, 1.757, 3.487" \
+            "0.03907, 0.08265, 0.2505, 0.7114, 1.751, 3.485", \
+            "0.04452, 0.08646, 0.2516, 0.7116, 1.751, 3.485", \
+            "0.06893, 0.1062, 0.2593, 0.7135, 1.752, 3.485", \
+            "0.1503, 0.2068, 0.3277, 0.7293, 1.757, 3.486", \
+            "0.2325, 0.3181, 0.4558, 0.7851, 1.766, 3.491" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1364, 0.1751, 0.2768, 0.5255, 1.086, 2.017", \
-            "0.1614, 0.1999, 0.3021, 0.552, 1.111, 2.043", \
-            "0.2383, 0.2802, 0.3846, 0.6352, 1.195, 2.126", \
-            "0.3794, 0.4362, 0.552, 0.8071, 1.37, 2.301", \
-            "0.4685, 0.5418, 0.6742, 0.9307, 1.493, 2.428" \
+            "0.1408, 0.1797, 0.2815, 0.5315, 1.091, 2.022", \
+            "0.1794, 0.22, 0.3238, 0.5743, 1.133, 2.065", \
+            "0.2861, 0.3364, 0.4489, 0.7029, 1.262, 2.194", \
+            "0.5541, 0.651, 0.8237, 1.098, 1.663, 2.595", \
+            "0.7108, 0.8596, 1.123, 1.467, 2.044, 2.979" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03527, 0.06915, 0.1885, 0.518, 1.267, 2.516", \
-            "0.03561, 0.06954, 0.1887, 0.5182, 1.267, 2.516", \
-            "0.0434, 0.07537, 0.1904, 0.5181, 1.267, 2.516", \
-            "0.07872, 0.1059, 0.2085, 0.5295, 1.272, 2.516", \
-            "0.1111, 0.1415, 0.232, 0.5349, 1.28, 2.524" \
+            "0.0355, 0.06932, 0.1885, 0.5179, 1.267, 2.516", \
+            "0.03967, 0.07284, 0.1904, 0.5182, 1.267, 2.516", \
+            "0.06092, 0.09123, 0.2025, 0.5233, 1.268, 2.516", \
+            "0.137, 0.1828, 0.2773, 0.5529, 1.28, 2.522", \
+            "0.2165, 0.2892, 0.4061, 0.633, 1.302, 2.531" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1756, 0.2173, 0.3402, 0.6604, 1.376, 2.568", \
-            "0.2065, 0.2483, 0.372, 0.69, 1.405, 2.596", \
-            "0.2604, 0.3024, 0.4265, 0.7456, 1.461, 2.652", \
-            "0.3502, 0.3925, 0.5164, 0.8348, 1.55, 2.741", \
-            "0.4056, 0.4489, 0.5731, 0.8914, 1.606, 2.798" \
+            "0.1783, 0.22, 0.3434, 0.6637, 1.379, 2.57", \
+            "0.213, 0.2548, 0.3799, 0.6986, 1.414, 2.605", \
+            "0.2842, 0.3262, 0.4494, 0.7683, 1.483, 2.675", \
+            "0.4368, 0.4806, 0.6047, 0.9228, 1.638, 2.829", \
+            "0.4838, 0.5325, 0.6595, 0.9778, 1.693, 2.884" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04151, 0.08453, 0.251, 0.7117, 1.752, 3.486", \
-            "0.04161, 0.0848, 0.2514, 0.7118, 1.752, 3.486", \
-            "0.04175, 0.08486, 0.2513, 0.7117, 1.752, 3.486", \
-            "0.04257, 0.08546, 0.2515, 0.7118, 1.752, 3.486", \
-            "0.04488, 0.08698, 0.2521, 0.7119, 1.752, 3.486" \
+            "0.04149, 0.08453, 0.2509, 0.7117, 1.752, 3.486", \
+            "0.04161, 0.08466, 0.2514, 0.7119, 1.752, 3.486", \
+            "0.04193, 0.08505, 0.2511, 0.7118, 1.752, 3.486", \
+            "0.04596, 0.08772, 0.2519, 0.7117, 1.752, 3.486", \
+            "0.05494, 0.09515, 0.2548, 0.7124, 1.752, 3.486" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1416, 0.1794, 0.2808, 0.5285, 1.086, 2.013", \
-            "0.1713, 0.2092, 0.3108, 0.5594, 1.116, 2.043", \
-            "0.2441, 0.2844, 0.387, 0.6358, 1.192, 2.12", \
-            "0.3851, 0.441, 0.5575, 0.81, 1.367, 2.294", \
-            "0.4726, 0.5462, 0.6814, 0.9387, 1.496, 2.424" \
+            "0.145, 0.1829, 0.2843, 0.5336, 1.091, 2.018", \
+            "0.1873, 0.2257, 0.3278, 0.5766, 1.133, 2.061", \
+            "0.306, 0.3496, 0.4552, 0.7049, 1.261, 2.189", \
+            "0.5723, 0.651, 0.7866, 1.043, 1.6, 2.527", \
+            "0.6729, 0.8024, 0.9979, 1.279, 1.837, 2.764" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0383, 0.07166, 0.1892, 0.5181, 1.267, 2.517", \
-            "0.03832, 0.07186, 0.1896, 0.5182, 1.267, 2.517", \
-            "0.043, 0.07519, 0.1905, 0.5183, 1.267, 2.517", \
-            "0.07171, 0.1028, 0.2084, 0.5256, 1.27, 2.517", \
-            "0.1036, 0.1366, 0.2331, 0.5342, 1.275, 2.52" \
+            "0.03832, 0.07169, 0.1893, 0.5181, 1.267, 2.517", \
+            "0.03945, 0.07267, 0.19, 0.5182, 1.267, 2.517", \
+            "0.04984, 0.08138, 0.1949, 0.5194, 1.267, 2.517", \
+            "0.1181, 0.1429, 0.2311, 0.5314, 1.272, 2.518", \
+            "0.2084, 0.2401, 0.311, 0.5643, 1.28, 2.522" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0553, 0.0553, 0.0553, 0.0553, 0.0553, 0.0553", \
-            "0.09075, 0.09075, 0.09075, 0.09075, 0.09075, 0.09075", \
-            "0.1691, 0.1691, 0.1691, 0.1691, 0.1691, 0.1691", \
-            "0.3235, 0.3235, 0.3235, 0.3235, 0.3235, 0.3235", \
-            "0.442, 0.442, 0.442, 0.442, 0.442, 0.442" \
+            "0.06077, 0.06077, 0.06077, 0.06077, 0.06077, 0.06077", \
+            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
+            "0.2174, 0.2174, 0.2174, 0.2174, 0.2174, 0.2174", \
+            "0.5006, 0.5006, 0.5006, 0.5006, 0.5006, 0.5006", \
+            "0.759, 0.759, 0.759, 0.759, 0.759, 0.759" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0325, 0.0325, 0.0325, 0.0325, 0.0325, 0.0325", \
-            "0.04806, 0.04806, 0.04806, 0.04806, 0.04806, 0.04806", \
-            "0.12, 0.12, 0.12, 0.12, 0.12, 0.12", \
-            "0.3336, 0.3336, 0.3336, 0.3336, 0.3336, 0.3336", \
-            "0.5588, 0.5588, 0.5588, 0.5588, 0.5588, 0.5588" \
+            "0.03574, 0.03574, 0.03574, 0.03574, 0.03574, 0.03574", \
+            "0.06728, 0.06728, 0.06728, 0.06728, 0.06728, 0.06728", \
+            "0.1647, 0.1647, 0.1647, 0.1647, 0.1647, 0.1647", \
+            "0.5049, 0.5049, 0.5049, 0.5049, 0.5049, 0.5049", \
+            "0.8935, 0.8935, 0.8935, 0.8935, 0.8935, 0.8935" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09004, 0.09004, 0.09004, 0.09004, 0.09004, 0.09004", \
-            "0.1237, 0.1237, 0.1237, 0.1237, 0.1237, 0.1237", \
-            "0.1902, 0.1902, 0.1902, 0.1902, 0.1902, 0.1902", \
-            "0.3256, 0.3256, 0.3256, 0.3256, 0.3256, 0.3256", \
-            "0.435, 0.435, 0.435, 0.435, 0.435, 0.435" \
+            "0.09448, 0.09448, 0.09448, 0.09448, 0.09448, 0.09448", \
+            "0.1317, 0.1317, 0.1317, 0.1317, 0.1317, 0.1317", \
+            "0.212, 0.212, 0.212, 0.212, 0.212, 0.212", \
+            "0.4243, 0.4243, 0.4243, 0.4243, 0.4243, 0.4243", \
+            "0.6362, 0.6362, 0.6362, 0.6362, 0.6362, 0.6362" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03697, 0.03697, 0.03697, 0.03697, 0.03697, 0.03697", \
-            "0.03762, 0.03762, 0.03762, 0.03762, 0.03762, 0.03762", \
-            "0.04665, 0.04665, 0.04665, 0.04665, 0.04665, 0.04665", \
-            "0.0807, 0.0807, 0.0807, 0.0807, 0.0807, 0.0807", \
-            "0.1141, 0.1141, 0.1141, 0.1141, 0.1141, 0.1141" \
+            "0.03724, 0.03724, 0.03724, 0.03724, 0.03724, 0.03724", \
+            "0.04055, 0.04055, 0.04055, 0.04055, 0.04055, 0.04055", \
+            "0.05673, 0.05673, 0.05673, 0.05673, 0.05673, 0.05673", \
+            "0.1229, 0.1229, 0.1229, 0.1229, 0.1229, 0.1229", \
+            "0.195, 0.195, 0.195, 0.195, 0.195, 0.195" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.007786, 0.008391, 0.008637, 0.008721, 0.008758, 0.008759", \
-            "0.006976, 0.007399, 0.007751, 0.007757, 0.007761, 0.007765", \
-            "0.006544, 0.006872, 0.00731, 0.007623, 0.007728, 0.007754", \
-            "0.008382, 0.008524, 0.008857, 0.009189, 0.0094, 0.009501", \
-            "0.01183, 0.01186, 0.01209, 0.0124, 0.01265, 0.01278" \
+            "0.007961, 0.008611, 0.00902, 0.009097, 0.008781, 0.00878", \
+            "0.006916, 0.007355, 0.007864, 0.008137, 0.008178, 0.008186", \
+            "0.006696, 0.0069, 0.007347, 0.00769, 0.007824, 0.007872", \
+            "0.0124, 0.01217, 0.01214, 0.01247, 0.01276, 0.01291", \
+            "0.0223, 0.02184, 0.02181, 0.02209, 0.02247, 0.02269" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01893, 0.0198, 0.01993, 0.01989, 0.01945, 0.01923", \
-            "0.0184, 0.01891, 0.01912, 0.01904, 0.01897, 0.0187", \
-            "0.01799, 0.01841, 0.0189, 0.01916, 0.01914, 0.01895", \
-            "0.01978, 0.01993, 0.02034, 0.02069, 0.02081, 0.02071", \
-            "0.0232, 0.02317, 0.02345, 0.0238, 0.02401, 0.02401" \
+            "0.01907, 0.02003, 0.02021, 0.02001, 0.01985, 0.01976", \
+            "0.01832, 0.0189, 0.01929, 0.01938, 0.01929, 0.01907", \
+            "0.01778, 0.01833, 0.01888, 0.01913, 0.01911, 0.01893", \
+            "0.02081, 0.02157, 0.0231, 0.02376, 0.02396, 0.02389", \
+            "0.03111, 0.03142, 0.03228, 0.03333, 0.0338, 0.03388" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02106, 0.02135, 0.02129, 0.02135, 0.02143, 0.02144", \
-            "0.02082, 0.02083, 0.02076, 0.02075, 0.02075, 0.02075", \
-            "0.02095, 0.02095, 0.02088, 0.02092, 0.02092, 0.02093", \
-            "0.02329, 0.02329, 0.02332, 0.02326, 0.02326, 0.02326", \
-            "0.02715, 0.02715, 0.02715, 0.02716, 0.02717, 0.02716" \
+            "0.02114, 0.02144, 0.02146, 0.02137, 0.02144, 0.02144", \
+            "0.02083, 0.02083, 0.02078, 0.0208, 0.0208, 0.0208", \
+            "0.02093, 0.02095, 0.021, 0.02099, 0.02099, 0.021", \
+            "0.02402, 0.02448, 0.02496, 0.025, 0.025, 0.025", \
+            "0.03033, 0.03078, 0.03165, 0.03201, 0.03202, 0.03203" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02281, 0.02309, 0.02309, 0.02295, 0.0232, 0.0232", \
-            "0.02256, 0.02258, 0.02247, 0.02238, 0.02238, 0.02238", \
-            "0.02275, 0.02276, 0.0228, 0.02265, 0.02265, 0.02265", \
-            "0.02559, 0.02559, 0.02559, 0.0256, 0.0256, 0.0256", \
-            "0.03075, 0.03075, 0.03075, 0.03076, 0.03076, 0.03076" \
+            "0.02297, 0.0233, 0.02332, 0.02339, 0.0232, 0.0232", \
+            "0.02262, 0.02263, 0.02271, 0.02285, 0.02285, 0.02285", \
+            "0.02281, 0.02288, 0.02289, 0.02291, 0.02291, 0.02291", \
+            "0.02784, 0.02854, 0.02939, 0.02958, 0.02959, 0.02959", \
+            "0.03968, 0.04023, 0.04109, 0.04174, 0.04185, 0.04186" \
           );
         }
       }
@@ -276,17 +276,17 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.007948;
-      rise_capacitance : 0.007925;
-      rise_capacitance_range (0.006011, 0.009839);
-      fall_capacitance : 0.007971;
-      fall_capacitance_range (0.006101, 0.00984);
+      capacitance : 0.007941;
+      rise_capacitance : 0.007918;
+      rise_capacitance_range (0.006008, 0.009827);
+      fall_capacitance : 0.007964;
+      fall_capacitance_range (0.006098, 0.009831);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.003061");
+          values ("-0.00306");
         }
         fall_power (scalar) {
-          values ("0.003312");
+          values ("0.003313");
         }
       }
     }
@@ -297,7 +297,7 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
       rise_capacitance : 0.0115;
       rise_capacitance_range (0.01097, 0.01202);
       fall_capacitance : 0.0115;
-      fall_capacitance_range (0.01097, 0.01202);
+      fall_capacitance_range (0.01098, 0.01203);
     }
   }
 }

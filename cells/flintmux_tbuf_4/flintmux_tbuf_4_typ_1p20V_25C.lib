@@ -83,44 +83,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08524, 0.1129, 0.1933, 0.399, 0.8628, 1.634", \
-            "0.1137, 0.1411, 0.2218, 0.4277, 0.8908, 1.663", \
-            "0.1818, 0.2128, 0.2957, 0.5027, 0.9659, 1.738", \
-            "0.3168, 0.3636, 0.4555, 0.663, 1.127, 1.899", \
-            "0.4289, 0.4909, 0.6002, 0.8105, 1.274, 2.047" \
+            "0.09119, 0.119, 0.1996, 0.4058, 0.8694, 1.641", \
+            "0.1363, 0.1668, 0.249, 0.4562, 0.9192, 1.691", \
+            "0.2372, 0.2816, 0.3724, 0.58, 1.043, 1.815", \
+            "0.5389, 0.6343, 0.7975, 1.027, 1.491, 2.263", \
+            "0.8813, 1.032, 1.281, 1.575, 2.053, 2.826" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02456, 0.05293, 0.1617, 0.4598, 1.132, 2.253", \
-            "0.02486, 0.05322, 0.1618, 0.46, 1.132, 2.253", \
-            "0.03451, 0.0597, 0.1641, 0.4601, 1.132, 2.253", \
-            "0.06364, 0.08744, 0.1758, 0.4646, 1.135, 2.254", \
-            "0.0894, 0.1178, 0.1973, 0.471, 1.138, 2.256" \
+            "0.02511, 0.05327, 0.1618, 0.4598, 1.132, 2.253", \
+            "0.03157, 0.05791, 0.1634, 0.4602, 1.132, 2.253", \
+            "0.05503, 0.0805, 0.1725, 0.4629, 1.133, 2.253", \
+            "0.1237, 0.1721, 0.2531, 0.4864, 1.138, 2.256", \
+            "0.1965, 0.2677, 0.3678, 0.5559, 1.156, 2.26" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.08721, 0.1115, 0.1739, 0.3235, 0.6591, 1.217", \
-            "0.1132, 0.1374, 0.2002, 0.3502, 0.6854, 1.244", \
-            "0.1689, 0.1971, 0.2641, 0.4163, 0.7514, 1.309", \
-            "0.2585, 0.2999, 0.3772, 0.5317, 0.8695, 1.429", \
-            "0.3127, 0.3673, 0.4614, 0.6221, 0.9596, 1.52" \
+            "0.0911, 0.1156, 0.1781, 0.3284, 0.6641, 1.222", \
+            "0.1282, 0.1549, 0.2201, 0.3712, 0.7063, 1.265", \
+            "0.2127, 0.2502, 0.3249, 0.4797, 0.816, 1.374", \
+            "0.4038, 0.4853, 0.627, 0.8181, 1.161, 1.722", \
+            "0.3651, 0.4961, 0.717, 0.9794, 1.351, 1.915" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0222, 0.04314, 0.1153, 0.3138, 0.7666, 1.522", \
-            "0.02263, 0.04351, 0.1155, 0.3142, 0.7667, 1.522", \
-            "0.03248, 0.05142, 0.121, 0.3153, 0.7667, 1.522", \
-            "0.05971, 0.0781, 0.1361, 0.3232, 0.7735, 1.525", \
-            "0.08451, 0.1068, 0.1611, 0.3345, 0.7766, 1.53" \
+            "0.02261, 0.04348, 0.1155, 0.3139, 0.7666, 1.522", \
+            "0.02772, 0.04801, 0.1185, 0.3151, 0.7666, 1.522", \
+            "0.04834, 0.06807, 0.1313, 0.3222, 0.769, 1.522", \
+            "0.1132, 0.152, 0.2169, 0.3635, 0.7821, 1.529", \
+            "0.1834, 0.2439, 0.3273, 0.4526, 0.8204, 1.542" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1107, 0.1375, 0.2172, 0.4226, 0.8877, 1.658", \
-            "0.136, 0.163, 0.2441, 0.4506, 0.913, 1.684", \
-            "0.1707, 0.1977, 0.2779, 0.4848, 0.947, 1.718", \
-            "0.2238, 0.2514, 0.3316, 0.5381, 1, 1.771", \
-            "0.25, 0.2789, 0.3598, 0.5661, 1.028, 1.799" \
+            "0.1129, 0.1398, 0.2196, 0.427, 0.892, 1.663", \
+            "0.1419, 0.1688, 0.2492, 0.4577, 0.92, 1.691", \
+            "0.1936, 0.2207, 0.3007, 0.5067, 0.9691, 1.74", \
+            "0.2687, 0.2988, 0.3803, 0.5865, 1.049, 1.819", \
+            "0.2559, 0.2908, 0.3748, 0.5808, 1.043, 1.813" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02617, 0.05409, 0.1619, 0.4599, 1.133, 2.254", \
-            "0.02617, 0.05416, 0.1622, 0.4601, 1.133, 2.254", \
-            "0.02641, 0.05437, 0.1622, 0.4601, 1.133, 2.254", \
-            "0.02767, 0.05525, 0.1624, 0.4602, 1.133, 2.254", \
-            "0.03037, 0.05726, 0.1632, 0.4602, 1.133, 2.254" \
+            "0.02616, 0.05409, 0.1619, 0.46, 1.133, 2.254", \
+            "0.0263, 0.05421, 0.162, 0.4602, 1.133, 2.254", \
+            "0.02669, 0.05459, 0.1622, 0.4601, 1.133, 2.254", \
+            "0.03222, 0.05876, 0.1637, 0.4603, 1.133, 2.254", \
+            "0.04081, 0.06616, 0.1668, 0.4609, 1.133, 2.254" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.09185, 0.1157, 0.1781, 0.3278, 0.663, 1.221", \
-            "0.1179, 0.1417, 0.2042, 0.3547, 0.6897, 1.248", \
-            "0.1695, 0.1971, 0.2628, 0.4139, 0.7488, 1.307", \
-            "0.253, 0.2942, 0.3728, 0.5278, 0.8637, 1.422", \
-            "0.3032, 0.3576, 0.4531, 0.6163, 0.9535, 1.512" \
+            "0.09462, 0.1185, 0.1809, 0.3313, 0.667, 1.225", \
+            "0.134, 0.1588, 0.2218, 0.3724, 0.7079, 1.266", \
+            "0.2246, 0.2562, 0.3246, 0.4764, 0.8114, 1.369", \
+            "0.3669, 0.4351, 0.5415, 0.7066, 1.043, 1.601", \
+            "0.3545, 0.4616, 0.6268, 0.834, 1.182, 1.74" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02412, 0.04478, 0.1159, 0.3139, 0.7666, 1.522", \
-            "0.02416, 0.04487, 0.1161, 0.3144, 0.7667, 1.522", \
-            "0.03087, 0.05092, 0.1198, 0.315, 0.7668, 1.522", \
-            "0.05512, 0.07545, 0.1366, 0.3221, 0.7703, 1.524", \
-            "0.07821, 0.1014, 0.1601, 0.3349, 0.7749, 1.527" \
+            "0.02415, 0.04483, 0.1159, 0.3139, 0.7665, 1.522", \
+            "0.02612, 0.04651, 0.1169, 0.3142, 0.7667, 1.522", \
+            "0.0392, 0.05762, 0.1236, 0.3167, 0.7672, 1.522", \
+            "0.1046, 0.1234, 0.171, 0.335, 0.7725, 1.524", \
+            "0.1717, 0.2036, 0.2573, 0.3918, 0.7926, 1.53" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03768, 0.03768, 0.03768, 0.03768, 0.03768, 0.03768", \
-            "0.07083, 0.07083, 0.07083, 0.07083, 0.07083, 0.07083", \
-            "0.1278, 0.1278, 0.1278, 0.1278, 0.1278, 0.1278", \
-            "0.2361, 0.2361, 0.2361, 0.2361, 0.2361, 0.2361", \
-            "0.3205, 0.3205, 0.3205, 0.3205, 0.3205, 0.3205" \
+            "0.04294, 0.04294, 0.04294, 0.04294, 0.04294, 0.04294", \
+            "0.08619, 0.08619, 0.08619, 0.08619, 0.08619, 0.08619", \
+            "0.1766, 0.1766, 0.1766, 0.1766, 0.1766, 0.1766", \
+            "0.3996, 0.3996, 0.3996, 0.3996, 0.3996, 0.3996", \
+            "0.5983, 0.5983, 0.5983, 0.5983, 0.5983, 0.5983" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02035, 0.02035, 0.02035, 0.02035, 0.02035, 0.02035", \
-            "0.04238, 0.04238, 0.04238, 0.04238, 0.04238, 0.04238", \
-            "0.1053, 0.1053, 0.1053, 0.1053, 0.1053, 0.1053", \
-            "0.2898, 0.2898, 0.2898, 0.2898, 0.2898, 0.2898", \
-            "0.4913, 0.4913, 0.4913, 0.4913, 0.4913, 0.4913" \
+            "0.02506, 0.02506, 0.02506, 0.02506, 0.02506, 0.02506", \
+            "0.05722, 0.05722, 0.05722, 0.05722, 0.05722, 0.05722", \
+            "0.1504, 0.1504, 0.1504, 0.1504, 0.1504, 0.1504", \
+            "0.4602, 0.4602, 0.4602, 0.4602, 0.4602, 0.4602", \
+            "0.8193, 0.8193, 0.8193, 0.8193, 0.8193, 0.8193" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06092, 0.06092, 0.06092, 0.06092, 0.06092, 0.06092", \
-            "0.09016, 0.09016, 0.09016, 0.09016, 0.09016, 0.09016", \
-            "0.137, 0.137, 0.137, 0.137, 0.137, 0.137", \
-            "0.2334, 0.2334, 0.2334, 0.2334, 0.2334, 0.2334", \
-            "0.3143, 0.3143, 0.3143, 0.3143, 0.3143, 0.3143" \
+            "0.06445, 0.06445, 0.06445, 0.06445, 0.06445, 0.06445", \
+            "0.09601, 0.09601, 0.09601, 0.09601, 0.09601, 0.09601", \
+            "0.1605, 0.1605, 0.1605, 0.1605, 0.1605, 0.1605", \
+            "0.3327, 0.3327, 0.3327, 0.3327, 0.3327, 0.3327", \
+            "0.5075, 0.5075, 0.5075, 0.5075, 0.5075, 0.5075" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02466, 0.02466, 0.02466, 0.02466, 0.02466, 0.02466", \
-            "0.0266, 0.0266, 0.0266, 0.0266, 0.0266, 0.0266", \
-            "0.03509, 0.03509, 0.03509, 0.03509, 0.03509, 0.03509", \
-            "0.06254, 0.06254, 0.06254, 0.06254, 0.06254, 0.06254", \
-            "0.08888, 0.08888, 0.08888, 0.08888, 0.08888, 0.08888" \
+            "0.02505, 0.02505, 0.02505, 0.02505, 0.02505, 0.02505", \
+            "0.02877, 0.02877, 0.02877, 0.02877, 0.02877, 0.02877", \
+            "0.04556, 0.04556, 0.04556, 0.04556, 0.04556, 0.04556", \
+            "0.1029, 0.1029, 0.1029, 0.1029, 0.1029, 0.1029", \
+            "0.1622, 0.1622, 0.1622, 0.1622, 0.1622, 0.1622" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.009421, 0.01015, 0.01056, 0.01059, 0.01072, 0.01071", \
-            "0.008219, 0.008743, 0.009285, 0.009333, 0.00939, 0.009402", \
-            "0.008464, 0.008809, 0.009359, 0.00983, 0.01003, 0.0101", \
-            "0.01394, 0.01403, 0.01439, 0.01482, 0.01512, 0.01528", \
-            "0.02269, 0.02268, 0.02295, 0.02335, 0.02368, 0.02387" \
+            "0.00954, 0.01025, 0.01079, 0.01092, 0.01067, 0.01066", \
+            "0.008156, 0.008649, 0.009323, 0.0098, 0.009892, 0.009917", \
+            "0.009501, 0.009583, 0.01005, 0.01058, 0.01083, 0.01093", \
+            "0.0263, 0.02593, 0.0259, 0.02627, 0.02677, 0.02704", \
+            "0.05087, 0.05034, 0.05029, 0.05073, 0.05131, 0.05172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02402, 0.02483, 0.02506, 0.02503, 0.0242, 0.02423", \
-            "0.02295, 0.02361, 0.02413, 0.02397, 0.02379, 0.0234", \
-            "0.0233, 0.02376, 0.02441, 0.02473, 0.0247, 0.02435", \
-            "0.02897, 0.02908, 0.02956, 0.03004, 0.03025, 0.03011", \
-            "0.03787, 0.03782, 0.03817, 0.03864, 0.03898, 0.03902" \
+            "0.02415, 0.02499, 0.02528, 0.02518, 0.02492, 0.0244", \
+            "0.02282, 0.02353, 0.02416, 0.02438, 0.02421, 0.02384", \
+            "0.02323, 0.02405, 0.0249, 0.02534, 0.02534, 0.02503", \
+            "0.03625, 0.03699, 0.03927, 0.04104, 0.04153, 0.04147", \
+            "0.06157, 0.0621, 0.06336, 0.06526, 0.06643, 0.06672" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02699, 0.02698, 0.02689, 0.0269, 0.02678, 0.02679", \
-            "0.02657, 0.0266, 0.02674, 0.02653, 0.02652, 0.02653", \
-            "0.02763, 0.02764, 0.02764, 0.02774, 0.02774, 0.02774", \
-            "0.03443, 0.03443, 0.03445, 0.03445, 0.03445, 0.03445", \
-            "0.04455, 0.04455, 0.04455, 0.04466, 0.04466, 0.04467" \
+            "0.02709, 0.0271, 0.02716, 0.02675, 0.02695, 0.02695", \
+            "0.02653, 0.02652, 0.0266, 0.02656, 0.02656, 0.02656", \
+            "0.02795, 0.02807, 0.02813, 0.02806, 0.02805, 0.02805", \
+            "0.03821, 0.03889, 0.04001, 0.04036, 0.04035, 0.04035", \
+            "0.05538, 0.0559, 0.05724, 0.0584, 0.05857, 0.05857" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02924, 0.02925, 0.02923, 0.02921, 0.02919, 0.02919", \
-            "0.02885, 0.02886, 0.02894, 0.02844, 0.02858, 0.02858", \
-            "0.03008, 0.03008, 0.03009, 0.03046, 0.03046, 0.03046", \
-            "0.03897, 0.03897, 0.03898, 0.03902, 0.03902, 0.03902", \
-            "0.05302, 0.05303, 0.05305, 0.05307, 0.05307, 0.05308" \
+            "0.02944, 0.02945, 0.02946, 0.02942, 0.02913, 0.02913", \
+            "0.02886, 0.02887, 0.02887, 0.0288, 0.029, 0.029", \
+            "0.03096, 0.0312, 0.0313, 0.03137, 0.03137, 0.03137", \
+            "0.04874, 0.04968, 0.05128, 0.05226, 0.05237, 0.05239", \
+            "0.07982, 0.0806, 0.08187, 0.08343, 0.08413, 0.08423" \
           );
         }
       }
@@ -276,17 +276,17 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.008229;
-      rise_capacitance : 0.008205;
-      rise_capacitance_range (0.006196, 0.01021);
+      capacitance : 0.008227;
+      rise_capacitance : 0.0082;
+      rise_capacitance_range (0.006193, 0.01021);
       fall_capacitance : 0.008253;
-      fall_capacitance_range (0.00629, 0.01022);
+      fall_capacitance_range (0.006288, 0.01022);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.003915");
+          values ("-0.003912");
         }
         fall_power (scalar) {
-          values ("0.004237");
+          values ("0.004239");
         }
       }
     }
@@ -294,10 +294,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
       direction : "input";
       max_transition : 2.5074;
       capacitance : 0.01205;
-      rise_capacitance : 0.01205;
-      rise_capacitance_range (0.01151, 0.01259);
+      rise_capacitance : 0.01206;
+      rise_capacitance_range (0.01151, 0.0126);
       fall_capacitance : 0.01205;
-      fall_capacitance_range (0.01151, 0.01259);
+      fall_capacitance_range (0.01152, 0.01258);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02846, 0.04817, 0.1167, 0.2953, 0.6961, 1.364", \
-            "0.04682, 0.07266, 0.1416, 0.3206, 0.722, 1.39", \
-            "0.07023, 0.1131, 0.2168, 0.4008, 0.8017, 1.47", \
-            "0.1108, 0.185, 0.3661, 0.6752, 1.131, 1.794", \
-            "0.137, 0.2358, 0.4764, 0.8873, 1.507, 2.237" \
+            "0.03138, 0.05178, 0.1205, 0.2993, 0.7009, 1.369", \
+            "0.05496, 0.08269, 0.1584, 0.3394, 0.7412, 1.41", \
+            "0.106, 0.1466, 0.253, 0.4566, 0.8632, 1.532", \
+            "0.2009, 0.3239, 0.5023, 0.8096, 1.313, 2.018", \
+            "0.2273, 0.4406, 0.759, 1.153, 1.784, 2.601" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02082, 0.04604, 0.1406, 0.3927, 0.96, 1.905", \
-            "0.03669, 0.05619, 0.1407, 0.3931, 0.96, 1.905", \
-            "0.0668, 0.09982, 0.1816, 0.3982, 0.9601, 1.905", \
-            "0.1495, 0.2057, 0.344, 0.586, 1.034, 1.909", \
-            "0.2386, 0.3137, 0.496, 0.8123, 1.301, 2.054" \
+            "0.02371, 0.0484, 0.1428, 0.3948, 0.9621, 1.907", \
+            "0.0505, 0.0731, 0.1593, 0.4067, 0.9733, 1.918", \
+            "0.1411, 0.1592, 0.2416, 0.4657, 1.012, 1.952", \
+            "0.5221, 0.5312, 0.5926, 0.8074, 1.298, 2.162", \
+            "1.033, 1.039, 1.083, 1.272, 1.762, 2.579" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02382, 0.03824, 0.08814, 0.2182, 0.5107, 0.9983", \
-            "0.04223, 0.06376, 0.1162, 0.2467, 0.5394, 1.027", \
-            "0.06555, 0.1034, 0.1913, 0.3342, 0.6267, 1.114", \
-            "0.1029, 0.1725, 0.336, 0.6016, 0.9794, 1.467", \
-            "0.1246, 0.2185, 0.442, 0.8068, 1.334, 1.938" \
+            "0.02784, 0.04305, 0.09307, 0.2237, 0.5167, 1.004", \
+            "0.05284, 0.07646, 0.1369, 0.2712, 0.5647, 1.053", \
+            "0.1011, 0.1404, 0.2334, 0.399, 0.7061, 1.197", \
+            "0.1703, 0.2993, 0.4785, 0.7546, 1.178, 1.736", \
+            "0.1569, 0.3804, 0.7143, 1.095, 1.649, 2.333" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01423, 0.032, 0.09854, 0.2759, 0.6749, 1.339", \
-            "0.02894, 0.04372, 0.09978, 0.2761, 0.6748, 1.339", \
-            "0.05983, 0.08509, 0.1456, 0.2874, 0.6747, 1.339", \
-            "0.1447, 0.1934, 0.3027, 0.4828, 0.7802, 1.359", \
-            "0.2358, 0.3042, 0.4577, 0.7002, 1.061, 1.55" \
+            "0.01815, 0.03527, 0.1013, 0.2785, 0.6773, 1.342", \
+            "0.04616, 0.06277, 0.1236, 0.2947, 0.6916, 1.356", \
+            "0.1355, 0.1504, 0.2117, 0.3714, 0.747, 1.401", \
+            "0.503, 0.5132, 0.5666, 0.7283, 1.086, 1.686", \
+            "0.9957, 1.004, 1.049, 1.202, 1.566, 2.159" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02769, 0.04549, 0.1123, 0.2901, 0.6909, 1.359", \
-            "0.04465, 0.06724, 0.1353, 0.3133, 0.714, 1.382", \
-            "0.05023, 0.09346, 0.192, 0.378, 0.7792, 1.447", \
-            "-0.06482, 0.04414, 0.262, 0.5726, 1.035, 1.706", \
-            "-0.3147, -0.1358, 0.2133, 0.6804, 1.296, 2.045" \
+            "0.02982, 0.04834, 0.1153, 0.2938, 0.6957, 1.364", \
+            "0.05198, 0.08071, 0.1555, 0.3346, 0.7354, 1.403", \
+            "0.05251, 0.1139, 0.2436, 0.4453, 0.8506, 1.519", \
+            "-0.2228, -0.05108, 0.3012, 0.7189, 1.224, 1.926", \
+            "-0.6552, -0.4889, 0.0755, 0.8216, 1.556, 2.368" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02082, 0.04606, 0.1407, 0.393, 0.9606, 1.907", \
-            "0.03108, 0.05272, 0.1414, 0.3934, 0.9606, 1.907", \
-            "0.06485, 0.09176, 0.1722, 0.3989, 0.9606, 1.906", \
-            "0.1752, 0.2226, 0.3337, 0.551, 1.022, 1.914", \
-            "0.2991, 0.3686, 0.5198, 0.7737, 1.24, 2.03" \
+            "0.02253, 0.04701, 0.1408, 0.3931, 0.9606, 1.907", \
+            "0.03988, 0.06423, 0.1478, 0.3942, 0.9609, 1.907", \
+            "0.08634, 0.1326, 0.206, 0.4167, 0.9655, 1.908", \
+            "0.1854, 0.2731, 0.5054, 0.6669, 1.093, 1.964", \
+            "0.2978, 0.3843, 0.7256, 1.115, 1.415, 2.165" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03903, 0.05224, 0.1011, 0.231, 0.524, 1.011", \
-            "0.06037, 0.07409, 0.1234, 0.2547, 0.5465, 1.034", \
-            "0.08718, 0.1023, 0.1521, 0.2837, 0.5766, 1.064", \
-            "0.1283, 0.1495, 0.2048, 0.3375, 0.631, 1.119", \
-            "0.1491, 0.1773, 0.2419, 0.3794, 0.6767, 1.166" \
+            "0.04172, 0.05503, 0.1039, 0.2347, 0.5311, 1.018", \
+            "0.06725, 0.0813, 0.1306, 0.2625, 0.5546, 1.042", \
+            "0.1075, 0.1251, 0.177, 0.3071, 0.5992, 1.087", \
+            "0.1562, 0.1911, 0.2689, 0.4142, 0.7112, 1.2", \
+            "0.1616, 0.2178, 0.3329, 0.5118, 0.826, 1.319" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01502, 0.0323, 0.09858, 0.276, 0.675, 1.34", \
-            "0.01605, 0.03307, 0.09893, 0.2765, 0.6751, 1.34", \
-            "0.01931, 0.03514, 0.09953, 0.277, 0.6752, 1.34", \
-            "0.03042, 0.04546, 0.1048, 0.2791, 0.6762, 1.341", \
-            "0.04252, 0.05841, 0.1151, 0.2857, 0.6807, 1.342" \
+            "0.01522, 0.03242, 0.0986, 0.276, 0.6751, 1.34", \
+            "0.01689, 0.03362, 0.09913, 0.2765, 0.6753, 1.34", \
+            "0.02375, 0.03942, 0.1014, 0.277, 0.6755, 1.34", \
+            "0.05173, 0.07163, 0.1306, 0.2917, 0.6793, 1.341", \
+            "0.08651, 0.1135, 0.1797, 0.3319, 0.6997, 1.348" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02824, 0.02824, 0.02824, 0.02824, 0.02824, 0.02824", \
-            "0.04828, 0.04828, 0.04828, 0.04828, 0.04828, 0.04828", \
-            "0.06901, 0.06901, 0.06901, 0.06901, 0.06901, 0.06901", \
-            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
-            "0.1379, 0.1379, 0.1379, 0.1379, 0.1379, 0.1379" \
+            "0.03042, 0.03042, 0.03042, 0.03042, 0.03042, 0.03042", \
+            "0.04971, 0.04971, 0.04971, 0.04971, 0.04971, 0.04971", \
+            "0.08314, 0.08314, 0.08314, 0.08314, 0.08314, 0.08314", \
+            "0.1662, 0.1662, 0.1662, 0.1662, 0.1662, 0.1662", \
+            "0.2231, 0.2231, 0.2231, 0.2231, 0.2231, 0.2231" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01382, 0.01382, 0.01382, 0.01382, 0.01382, 0.01382", \
-            "0.03078, 0.03078, 0.03078, 0.03078, 0.03078, 0.03078", \
-            "0.05843, 0.05843, 0.05843, 0.05843, 0.05843, 0.05843", \
-            "0.145, 0.145, 0.145, 0.145, 0.145, 0.145", \
-            "0.2412, 0.2412, 0.2412, 0.2412, 0.2412, 0.2412" \
+            "0.01612, 0.01612, 0.01612, 0.01612, 0.01612, 0.01612", \
+            "0.03168, 0.03168, 0.03168, 0.03168, 0.03168, 0.03168", \
+            "0.07241, 0.07241, 0.07241, 0.07241, 0.07241, 0.07241", \
+            "0.2331, 0.2331, 0.2331, 0.2331, 0.2331, 0.2331", \
+            "0.4479, 0.4479, 0.4479, 0.4479, 0.4479, 0.4479" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01805, 0.01805, 0.01805, 0.01805, 0.01805, 0.01805", \
-            "0.02162, 0.02162, 0.02162, 0.02162, 0.02162, 0.02162", \
-            "0.044, 0.044, 0.044, 0.044, 0.044, 0.044", \
-            "0.1359, 0.1359, 0.1359, 0.1359, 0.1359, 0.1359", \
-            "0.2626, 0.2626, 0.2626, 0.2626, 0.2626, 0.2626" \
+            "0.01571, 0.01571, 0.01571, 0.01571, 0.01571, 0.01571", \
+            "0.0216, 0.0216, 0.0216, 0.0216, 0.0216, 0.0216", \
+            "0.07266, 0.07266, 0.07266, 0.07266, 0.07266, 0.07266", \
+            "0.3891, 0.3891, 0.3891, 0.3891, 0.3891, 0.3891", \
+            "0.6962, 0.6962, 0.6962, 0.6962, 0.6962, 0.6962" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02406, 0.02406, 0.02406, 0.02406, 0.02406, 0.02406", \
-            "0.07747, 0.07747, 0.07747, 0.07747, 0.07747, 0.07747", \
-            "0.2492, 0.2492, 0.2492, 0.2492, 0.2492, 0.2492", \
-            "0.9404, 0.9404, 0.9404, 0.9404, 0.9404, 0.9404", \
-            "1.866, 1.866, 1.866, 1.866, 1.866, 1.866" \
+            "0.01888, 0.01888, 0.01888, 0.01888, 0.01888, 0.01888", \
+            "0.07028, 0.07028, 0.07028, 0.07028, 0.07028, 0.07028", \
+            "0.2637, 0.2637, 0.2637, 0.2637, 0.2637, 0.2637", \
+            "1.189, 1.189, 1.189, 1.189, 1.189, 1.189", \
+            "2.361, 2.361, 2.361, 2.361, 2.361, 2.361" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006367, 0.00675, 0.007083, 0.007251, 0.006904, 0.007225", \
-            "0.006439, 0.006469, 0.006739, 0.00701, 0.007126, 0.007183", \
-            "0.007998, 0.007632, 0.007186, 0.007053, 0.007119, 0.007186", \
-            "0.01571, 0.01467, 0.01266, 0.0106, 0.009071, 0.00829", \
-            "0.02653, 0.02506, 0.02181, 0.01782, 0.01415, 0.01171" \
+            "0.006392, 0.006799, 0.007139, 0.00725, 0.007315, 0.007307", \
+            "0.006566, 0.006487, 0.00674, 0.007001, 0.007137, 0.007195", \
+            "0.01037, 0.008841, 0.007303, 0.007062, 0.007116, 0.007187", \
+            "0.0308, 0.02797, 0.01988, 0.01175, 0.00918, 0.008243", \
+            "0.06108, 0.05792, 0.04711, 0.02829, 0.01576, 0.01195" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001604, -0.001207, -0.0008908, -0.0007782, -0.0007392, -0.0007314", \
-            "-0.001678, -0.001573, -0.001216, -0.0009292, -0.0008115, -0.0007666", \
-            "-0.0002283, -0.0006011, -0.000942, -0.0009338, -0.0008383, -0.0007807", \
-            "0.00742, 0.006263, 0.004059, 0.002053, 0.0007728, 0.0001549", \
-            "0.01822, 0.01661, 0.01297, 0.008677, 0.005194, 0.003083" \
+            "-0.001565, -0.00116, -0.0008609, -0.0007292, -0.0007208, -0.0007314", \
+            "-0.001283, -0.001498, -0.001205, -0.0009187, -0.0007894, -0.0007418", \
+            "0.003612, 0.001743, -0.0005897, -0.0009067, -0.0008446, -0.0007879", \
+            "0.02512, 0.02239, 0.01451, 0.004808, 0.00114, 0.000209", \
+            "0.05322, 0.05035, 0.04098, 0.02385, 0.008677, 0.003832" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01514, 0.01515, 0.01516, 0.01523, 0.01539, 0.01539", \
-            "0.01546, 0.01546, 0.0157, 0.01576, 0.01585, 0.01586", \
-            "0.01747, 0.01747, 0.01746, 0.01762, 0.01762, 0.01762", \
-            "0.02688, 0.02687, 0.02686, 0.02684, 0.02684, 0.02684", \
-            "0.03994, 0.03993, 0.03991, 0.0399, 0.0399, 0.0399" \
+            "0.01519, 0.01518, 0.01526, 0.01486, 0.01516, 0.01516", \
+            "0.01559, 0.0156, 0.01557, 0.0156, 0.0156, 0.0156", \
+            "0.01914, 0.01912, 0.01913, 0.01915, 0.01915, 0.01914", \
+            "0.03634, 0.03742, 0.03655, 0.03611, 0.03608, 0.03606", \
+            "0.05925, 0.06213, 0.06348, 0.05989, 0.05929, 0.05921" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01178, 0.01179, 0.01177, 0.0117, 0.0119, 0.01188", \
-            "0.01211, 0.01211, 0.01209, 0.01208, 0.0123, 0.01231", \
-            "0.01411, 0.01411, 0.01412, 0.01413, 0.01433, 0.01433", \
-            "0.02346, 0.02347, 0.02347, 0.02351, 0.02349, 0.02349", \
-            "0.03647, 0.03648, 0.03649, 0.0365, 0.0365, 0.0365" \
+            "0.01184, 0.01183, 0.01183, 0.01184, 0.01171, 0.0117", \
+            "0.01215, 0.01216, 0.01217, 0.01227, 0.01219, 0.01219", \
+            "0.0148, 0.01515, 0.01544, 0.01547, 0.01548, 0.01548", \
+            "0.0295, 0.0299, 0.03092, 0.03187, 0.03202, 0.03202", \
+            "0.05178, 0.05211, 0.05285, 0.05396, 0.05461, 0.05469" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003158;
+      capacitance : 0.003159;
       rise_capacitance : 0.003163;
-      rise_capacitance_range (0.001884, 0.004442);
-      fall_capacitance : 0.003153;
-      fall_capacitance_range (0.001864, 0.004443);
+      rise_capacitance_range (0.001883, 0.004442);
+      fall_capacitance : 0.003156;
+      fall_capacitance_range (0.001863, 0.004449);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0009023");
+          values ("-0.0009027");
         }
         fall_power (scalar) {
-          values ("0.0008978");
+          values ("0.000897");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005501;
-      rise_capacitance : 0.005501;
-      rise_capacitance_range (0.005473, 0.005529);
-      fall_capacitance : 0.005502;
-      fall_capacitance_range (0.005474, 0.00553);
+      capacitance : 0.005499;
+      rise_capacitance : 0.005503;
+      rise_capacitance_range (0.005471, 0.005535);
+      fall_capacitance : 0.005496;
+      fall_capacitance_range (0.005471, 0.005521);
     }
   }
 }

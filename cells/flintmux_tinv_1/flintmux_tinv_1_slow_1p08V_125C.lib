@@ -83,44 +83,44 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06562, 0.1142, 0.284, 0.7317, 1.739, 3.417", \
-            "0.09136, 0.1391, 0.3114, 0.7606, 1.768, 3.447", \
-            "0.1475, 0.2208, 0.3989, 0.8495, 1.858, 3.537", \
-            "0.2396, 0.383, 0.7088, 1.215, 2.221, 3.9", \
-            "0.3014, 0.4966, 0.9551, 1.666, 2.712, 4.387" \
+            "0.06932, 0.1184, 0.2878, 0.736, 1.743, 3.421", \
+            "0.1019, 0.1541, 0.3275, 0.7774, 1.785, 3.463", \
+            "0.1797, 0.2561, 0.4507, 0.9037, 1.912, 3.591", \
+            "0.3881, 0.5252, 0.849, 1.401, 2.429, 4.106", \
+            "0.5306, 0.7945, 1.235, 1.96, 3.103, 4.799" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05153, 0.1131, 0.3439, 0.959, 2.343, 4.65", \
-            "0.05558, 0.1132, 0.344, 0.959, 2.343, 4.65", \
-            "0.1064, 0.1549, 0.3476, 0.9592, 2.343, 4.65", \
-            "0.2293, 0.3256, 0.5406, 1.012, 2.343, 4.65", \
-            "0.3482, 0.4824, 0.7873, 1.267, 2.402, 4.65" \
+            "0.05283, 0.1144, 0.3451, 0.9603, 2.344, 4.651", \
+            "0.0734, 0.1296, 0.3568, 0.9713, 2.355, 4.662", \
+            "0.1635, 0.2149, 0.4128, 1.007, 2.388, 4.694", \
+            "0.5419, 0.5827, 0.7758, 1.277, 2.558, 4.833", \
+            "1.061, 1.087, 1.267, 1.768, 2.924, 5.079" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05028, 0.08454, 0.2049, 0.5226, 1.238, 2.43", \
-            "0.07906, 0.1135, 0.2354, 0.5543, 1.27, 2.462", \
-            "0.1323, 0.1935, 0.3299, 0.6496, 1.366, 2.558", \
-            "0.2263, 0.3516, 0.6277, 1.038, 1.751, 2.943", \
-            "0.2908, 0.4667, 0.8646, 1.462, 2.272, 3.459" \
+            "0.05543, 0.08968, 0.2098, 0.5281, 1.243, 2.435", \
+            "0.09342, 0.1346, 0.2602, 0.5795, 1.295, 2.487", \
+            "0.1718, 0.2375, 0.3965, 0.7304, 1.448, 2.641", \
+            "0.378, 0.5066, 0.792, 1.257, 2.046, 3.256", \
+            "0.5361, 0.7698, 1.175, 1.804, 2.75, 4.041" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03433, 0.07652, 0.2343, 0.655, 1.601, 3.178", \
-            "0.04069, 0.07686, 0.2348, 0.655, 1.601, 3.178", \
-            "0.08777, 0.1238, 0.2445, 0.655, 1.601, 3.178", \
-            "0.2094, 0.2856, 0.4463, 0.7422, 1.602, 3.178", \
-            "0.3296, 0.4419, 0.679, 1.029, 1.722, 3.181" \
+            "0.03628, 0.07829, 0.236, 0.6567, 1.603, 3.18", \
+            "0.06306, 0.1017, 0.2538, 0.6724, 1.618, 3.195", \
+            "0.1549, 0.1946, 0.3347, 0.7302, 1.666, 3.241", \
+            "0.527, 0.5653, 0.7182, 1.086, 1.941, 3.458", \
+            "1.027, 1.058, 1.212, 1.603, 2.424, 3.856" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05866, 0.103, 0.2691, 0.7132, 1.712, 3.378", \
-            "0.09077, 0.1352, 0.3018, 0.7454, 1.745, 3.41", \
-            "0.1484, 0.2106, 0.384, 0.8283, 1.828, 3.493", \
-            "0.2098, 0.3516, 0.652, 1.152, 2.153, 3.819", \
-            "0.1598, 0.3944, 0.8589, 1.53, 2.583, 4.252" \
+            "0.06113, 0.1058, 0.2725, 0.7181, 1.717, 3.383", \
+            "0.1023, 0.1529, 0.3219, 0.7654, 1.765, 3.43", \
+            "0.1847, 0.2716, 0.4698, 0.9186, 1.918, 3.584", \
+            "0.237, 0.4711, 0.8915, 1.445, 2.471, 4.14", \
+            "0.08551, 0.4494, 1.226, 1.997, 3.135, 4.832" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05144, 0.1132, 0.3444, 0.9605, 2.346, 4.656", \
-            "0.05384, 0.1134, 0.3449, 0.9605, 2.346, 4.656", \
-            "0.08733, 0.1404, 0.3487, 0.9604, 2.346, 4.656", \
-            "0.2178, 0.2929, 0.4933, 1.005, 2.346, 4.656", \
-            "0.3738, 0.4766, 0.7147, 1.202, 2.402, 4.656" \
+            "0.05208, 0.1135, 0.3444, 0.9605, 2.346, 4.656", \
+            "0.06511, 0.1225, 0.3457, 0.9606, 2.347, 4.657", \
+            "0.1246, 0.1833, 0.3721, 0.9642, 2.347, 4.657", \
+            "0.3384, 0.4823, 0.6116, 1.074, 2.377, 4.663", \
+            "0.5209, 0.7981, 1.049, 1.34, 2.516, 4.716" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.08668, 0.1188, 0.2377, 0.5547, 1.272, 2.463", \
-            "0.121, 0.1532, 0.272, 0.5896, 1.304, 2.494", \
-            "0.1871, 0.2206, 0.3411, 0.6587, 1.373, 2.563", \
-            "0.302, 0.342, 0.465, 0.7838, 1.499, 2.689", \
-            "0.3785, 0.4274, 0.5578, 0.8778, 1.594, 2.785" \
+            "0.09009, 0.1222, 0.2415, 0.5609, 1.275, 2.466", \
+            "0.1318, 0.1645, 0.2842, 0.6022, 1.316, 2.507", \
+            "0.2165, 0.2516, 0.372, 0.6904, 1.405, 2.595", \
+            "0.3955, 0.4475, 0.5826, 0.9032, 1.619, 2.81", \
+            "0.518, 0.5948, 0.7669, 1.104, 1.822, 3.014" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03581, 0.07704, 0.2345, 0.6555, 1.603, 3.181", \
-            "0.03591, 0.07721, 0.2348, 0.6555, 1.603, 3.181", \
-            "0.03944, 0.07937, 0.2356, 0.6557, 1.603, 3.181", \
-            "0.05359, 0.08935, 0.2382, 0.6574, 1.603, 3.181", \
-            "0.07009, 0.1046, 0.2448, 0.6586, 1.605, 3.182" \
+            "0.03586, 0.0771, 0.2345, 0.6555, 1.603, 3.181", \
+            "0.03719, 0.07806, 0.2349, 0.6557, 1.603, 3.181", \
+            "0.0431, 0.0818, 0.2366, 0.6559, 1.603, 3.181", \
+            "0.07375, 0.1106, 0.2494, 0.6592, 1.604, 3.181", \
+            "0.1143, 0.1575, 0.29, 0.6739, 1.607, 3.183" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05595, 0.05595, 0.05595, 0.05595, 0.05595, 0.05595", \
-            "0.09053, 0.09053, 0.09053, 0.09053, 0.09053, 0.09053", \
-            "0.1359, 0.1359, 0.1359, 0.1359, 0.1359, 0.1359", \
-            "0.218, 0.218, 0.218, 0.218, 0.218, 0.218", \
-            "0.2769, 0.2769, 0.2769, 0.2769, 0.2769, 0.2769" \
+            "0.06003, 0.06003, 0.06003, 0.06003, 0.06003, 0.06003", \
+            "0.09387, 0.09387, 0.09387, 0.09387, 0.09387, 0.09387", \
+            "0.1413, 0.1413, 0.1413, 0.1413, 0.1413, 0.1413", \
+            "0.2712, 0.2712, 0.2712, 0.2712, 0.2712, 0.2712", \
+            "0.386, 0.386, 0.386, 0.386, 0.386, 0.386" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03055, 0.03055, 0.03055, 0.03055, 0.03055, 0.03055", \
-            "0.04951, 0.04951, 0.04951, 0.04951, 0.04951, 0.04951", \
-            "0.09076, 0.09076, 0.09076, 0.09076, 0.09076, 0.09076", \
-            "0.2096, 0.2096, 0.2096, 0.2096, 0.2096, 0.2096", \
-            "0.3353, 0.3353, 0.3353, 0.3353, 0.3353, 0.3353" \
+            "0.0328, 0.0328, 0.0328, 0.0328, 0.0328, 0.0328", \
+            "0.05387, 0.05387, 0.05387, 0.05387, 0.05387, 0.05387", \
+            "0.09438, 0.09438, 0.09438, 0.09438, 0.09438, 0.09438", \
+            "0.2632, 0.2632, 0.2632, 0.2632, 0.2632, 0.2632", \
+            "0.4747, 0.4747, 0.4747, 0.4747, 0.4747, 0.4747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03174, 0.03174, 0.03174, 0.03174, 0.03174, 0.03174", \
-            "0.03524, 0.03524, 0.03524, 0.03524, 0.03524, 0.03524", \
-            "0.0325, 0.0325, 0.0325, 0.0325, 0.0325, 0.0325", \
-            "0.04007, 0.04007, 0.04007, 0.04007, 0.04007, 0.04007", \
-            "0.05079, 0.05079, 0.05079, 0.05079, 0.05079, 0.05079" \
+            "0.03347, 0.03347, 0.03347, 0.03347, 0.03347, 0.03347", \
+            "0.03384, 0.03384, 0.03384, 0.03384, 0.03384, 0.03384", \
+            "0.03228, 0.03228, 0.03228, 0.03228, 0.03228, 0.03228", \
+            "0.0432, 0.0432, 0.0432, 0.0432, 0.0432, 0.0432", \
+            "0.07018, 0.07018, 0.07018, 0.07018, 0.07018, 0.07018" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03284, 0.03284, 0.03284, 0.03284, 0.03284, 0.03284", \
-            "0.0893, 0.0893, 0.0893, 0.0893, 0.0893, 0.0893", \
-            "0.2453, 0.2453, 0.2453, 0.2453, 0.2453, 0.2453", \
-            "0.8901, 0.8901, 0.8901, 0.8901, 0.8901, 0.8901", \
-            "1.75, 1.75, 1.75, 1.75, 1.75, 1.75" \
+            "0.03155, 0.03155, 0.03155, 0.03155, 0.03155, 0.03155", \
+            "0.07677, 0.07677, 0.07677, 0.07677, 0.07677, 0.07677", \
+            "0.2217, 0.2217, 0.2217, 0.2217, 0.2217, 0.2217", \
+            "0.8455, 0.8455, 0.8455, 0.8455, 0.8455, 0.8455", \
+            "1.721, 1.721, 1.721, 1.721, 1.721, 1.721" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004277, 0.00446, 0.004592, 0.004437, 0.004595, 0.004385", \
-            "0.004012, 0.004185, 0.004431, 0.004523, 0.004567, 0.004622", \
-            "0.00405, 0.004074, 0.004227, 0.004425, 0.004541, 0.004585", \
-            "0.004897, 0.00469, 0.004446, 0.004375, 0.004441, 0.004511", \
-            "0.006316, 0.005892, 0.005277, 0.004812, 0.004603, 0.004567" \
+            "0.00434, 0.004564, 0.004592, 0.004593, 0.004676, 0.004608", \
+            "0.004017, 0.004199, 0.00444, 0.004545, 0.004585, 0.004599", \
+            "0.003983, 0.004064, 0.004232, 0.004423, 0.004536, 0.004584", \
+            "0.005972, 0.005096, 0.00446, 0.004372, 0.004431, 0.004502", \
+            "0.01115, 0.009461, 0.006207, 0.004885, 0.004587, 0.004543" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0006457, -0.0004656, -0.0003736, -0.0003324, -0.0003274, -0.0003237", \
-            "-0.0009409, -0.0007304, -0.0004805, -0.0003759, -0.0003372, -0.0003227", \
-            "-0.0009359, -0.0008855, -0.0006779, -0.0004808, -0.000383, -0.0003435", \
-            "-0.0000462, -0.0002533, -0.0004837, -0.0005169, -0.0004413, -0.0003839", \
-            "0.001428, 0.001024, 0.0003963, -0.00006554, -0.0002531, -0.0002948" \
+            "-0.0005764, -0.0003994, -0.000324, -0.0002854, -0.0003048, -0.0003023", \
+            "-0.0009221, -0.0007077, -0.0004579, -0.0003575, -0.0003229, -0.0003099", \
+            "-0.0006852, -0.0008202, -0.0006651, -0.0004778, -0.000382, -0.000343", \
+            "0.002492, 0.001314, -0.0001462, -0.0004805, -0.0004424, -0.0003885", \
+            "0.00678, 0.005252, 0.002097, 0.0002336, -0.0002184, -0.0002991" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009578, 0.00955, 0.009578, 0.009499, 0.009499, 0.009498", \
-            "0.009402, 0.009378, 0.009316, 0.00935, 0.009352, 0.009352", \
-            "0.009515, 0.009515, 0.009489, 0.009487, 0.009486, 0.009484", \
-            "0.01053, 0.01053, 0.01053, 0.01053, 0.01053, 0.01053", \
-            "0.01217, 0.01217, 0.01217, 0.01217, 0.01216, 0.01216" \
+            "0.009638, 0.009644, 0.009725, 0.009092, 0.009088, 0.009086", \
+            "0.009423, 0.009434, 0.009433, 0.009387, 0.009385, 0.009384", \
+            "0.009526, 0.009566, 0.009571, 0.00957, 0.009569, 0.009567", \
+            "0.01124, 0.01141, 0.01157, 0.01158, 0.01158, 0.01158", \
+            "0.01511, 0.01525, 0.01489, 0.01489, 0.01488, 0.01488" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007577, 0.007569, 0.007551, 0.007448, 0.007432, 0.007431", \
-            "0.007402, 0.007393, 0.007365, 0.00736, 0.00736, 0.00736", \
-            "0.007514, 0.007514, 0.007533, 0.00753, 0.00753, 0.00753", \
-            "0.008527, 0.008527, 0.008528, 0.008524, 0.008524, 0.008523", \
-            "0.01015, 0.01015, 0.01015, 0.01015, 0.01015, 0.01015" \
+            "0.007635, 0.007631, 0.007647, 0.007498, 0.007357, 0.007356", \
+            "0.00742, 0.007422, 0.007413, 0.007387, 0.007387, 0.007387", \
+            "0.007467, 0.007525, 0.007539, 0.007547, 0.007546, 0.007546", \
+            "0.008455, 0.008816, 0.009293, 0.009361, 0.009362, 0.009363", \
+            "0.01141, 0.01167, 0.01221, 0.01252, 0.01255, 0.01255" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.002978;
-      rise_capacitance : 0.002982;
-      rise_capacitance_range (0.001854, 0.00411);
-      fall_capacitance : 0.002973;
-      fall_capacitance_range (0.001836, 0.00411);
+      capacitance : 0.002975;
+      rise_capacitance : 0.002978;
+      rise_capacitance_range (0.001853, 0.004103);
+      fall_capacitance : 0.002972;
+      fall_capacitance_range (0.001835, 0.004108);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000635");
+          values ("-0.0006353");
         }
         fall_power (scalar) {
-          values ("0.0006301");
+          values ("0.0006294");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005007;
-      rise_capacitance : 0.005007;
-      rise_capacitance_range (0.004981, 0.005034);
-      fall_capacitance : 0.005008;
-      fall_capacitance_range (0.004981, 0.005034);
+      capacitance : 0.005005;
+      rise_capacitance : 0.005006;
+      rise_capacitance_range (0.004979, 0.005034);
+      fall_capacitance : 0.005004;
+      fall_capacitance_range (0.004977, 0.005032);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04267, 0.07401, 0.1826, 0.4669, 1.106, 2.171", \
-            "0.06725, 0.09948, 0.2088, 0.4943, 1.134, 2.2", \
-            "0.1033, 0.1618, 0.2942, 0.5795, 1.22, 2.286", \
-            "0.165, 0.27, 0.5216, 0.9237, 1.568, 2.632", \
-            "0.2074, 0.3474, 0.6867, 1.248, 2.041, 3.1" \
+            "0.04578, 0.07765, 0.1862, 0.4709, 1.111, 2.176", \
+            "0.07556, 0.1128, 0.2253, 0.5119, 1.152, 2.217", \
+            "0.138, 0.1953, 0.3391, 0.6352, 1.276, 2.342", \
+            "0.3047, 0.4207, 0.6591, 1.078, 1.776, 2.848", \
+            "0.3687, 0.6368, 0.9764, 1.522, 2.371, 3.51" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03283, 0.07248, 0.2211, 0.6172, 1.509, 2.994", \
-            "0.04504, 0.07567, 0.2213, 0.6174, 1.509, 2.994", \
-            "0.08507, 0.1267, 0.2408, 0.6175, 1.509, 2.994", \
-            "0.1807, 0.2566, 0.4373, 0.7439, 1.522, 2.994", \
-            "0.2788, 0.3803, 0.6262, 1.027, 1.7, 3.021" \
+            "0.03478, 0.07428, 0.2228, 0.619, 1.51, 2.996", \
+            "0.05997, 0.09431, 0.2356, 0.6303, 1.521, 3.007", \
+            "0.149, 0.1824, 0.3073, 0.6732, 1.555, 3.039", \
+            "0.5318, 0.5504, 0.6671, 0.9971, 1.775, 3.196", \
+            "1.047, 1.059, 1.148, 1.481, 2.216, 3.524" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03252, 0.05346, 0.126, 0.3164, 0.745, 1.459", \
-            "0.05726, 0.08267, 0.156, 0.347, 0.776, 1.491", \
-            "0.09256, 0.141, 0.2471, 0.4402, 0.8695, 1.584", \
-            "0.1513, 0.2449, 0.4585, 0.7853, 1.247, 1.96", \
-            "0.1884, 0.3173, 0.6161, 1.085, 1.724, 2.465" \
+            "0.03735, 0.0586, 0.131, 0.3221, 0.751, 1.465", \
+            "0.06957, 0.09921, 0.1798, 0.3728, 0.8021, 1.517", \
+            "0.1312, 0.1815, 0.2991, 0.5174, 0.9539, 1.67", \
+            "0.2728, 0.3925, 0.6118, 0.9621, 1.504, 2.264", \
+            "0.2869, 0.5737, 0.9137, 1.395, 2.095, 2.971" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02043, 0.04592, 0.1413, 0.3953, 0.967, 1.919", \
-            "0.03345, 0.05152, 0.1415, 0.3958, 0.967, 1.919", \
-            "0.07064, 0.1002, 0.1709, 0.3966, 0.9669, 1.919", \
-            "0.1673, 0.2275, 0.3597, 0.5643, 1.01, 1.919", \
-            "0.2667, 0.353, 0.5425, 0.8294, 1.244, 2.006" \
+            "0.02357, 0.0486, 0.1437, 0.3978, 0.9694, 1.922", \
+            "0.05193, 0.07527, 0.1643, 0.4141, 0.9846, 1.937", \
+            "0.1411, 0.1657, 0.2529, 0.4839, 1.036, 1.983", \
+            "0.5075, 0.5259, 0.6165, 0.8527, 1.358, 2.24", \
+            "0.9981, 1.013, 1.092, 1.339, 1.856, 2.698" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04025, 0.06864, 0.175, 0.4585, 1.098, 2.163", \
-            "0.06623, 0.09629, 0.2028, 0.4868, 1.126, 2.191", \
-            "0.09989, 0.1506, 0.2768, 0.5614, 1.201, 2.266", \
-            "0.08377, 0.2063, 0.4576, 0.8428, 1.497, 2.563", \
-            "-0.04821, 0.1534, 0.5501, 1.098, 1.881, 2.958" \
+            "0.04248, 0.07129, 0.1778, 0.4629, 1.102, 2.167", \
+            "0.07685, 0.1137, 0.2239, 0.5092, 1.148, 2.213", \
+            "0.1185, 0.1939, 0.345, 0.6407, 1.281, 2.346", \
+            "0.05158, 0.235, 0.638, 1.076, 1.773, 2.848", \
+            "-0.3994, 0.00395, 0.6836, 1.423, 2.272, 3.411" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03276, 0.07253, 0.2213, 0.618, 1.51, 2.997", \
-            "0.03917, 0.07487, 0.2218, 0.6182, 1.51, 2.997", \
-            "0.07285, 0.1104, 0.2363, 0.6179, 1.51, 2.997", \
-            "0.1893, 0.2488, 0.3958, 0.7146, 1.524, 2.997", \
-            "0.323, 0.4075, 0.5952, 0.9414, 1.66, 3.026" \
+            "0.03384, 0.07303, 0.2213, 0.618, 1.51, 2.997", \
+            "0.04922, 0.08571, 0.2247, 0.6183, 1.51, 2.997", \
+            "0.1071, 0.1529, 0.2631, 0.6279, 1.511, 2.998", \
+            "0.2581, 0.4016, 0.5586, 0.7884, 1.577, 3.017", \
+            "0.3729, 0.5673, 0.9733, 1.142, 1.783, 3.126" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05629, 0.07567, 0.1471, 0.3383, 0.7671, 1.482", \
-            "0.08587, 0.1055, 0.1774, 0.3683, 0.7969, 1.511", \
-            "0.1292, 0.1503, 0.223, 0.4151, 0.8437, 1.558", \
-            "0.201, 0.2286, 0.3054, 0.4973, 0.9268, 1.641", \
-            "0.2463, 0.2817, 0.3673, 0.5625, 0.9929, 1.708" \
+            "0.05941, 0.07883, 0.1503, 0.3422, 0.7737, 1.488", \
+            "0.09427, 0.1144, 0.1868, 0.3785, 0.8071, 1.522", \
+            "0.154, 0.1772, 0.2508, 0.4423, 0.8711, 1.585", \
+            "0.2744, 0.315, 0.4103, 0.6084, 1.039, 1.754", \
+            "0.3078, 0.371, 0.5048, 0.7315, 1.17, 1.886" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02157, 0.04635, 0.1414, 0.3956, 0.9675, 1.921", \
-            "0.02233, 0.04675, 0.1416, 0.396, 0.9675, 1.921", \
-            "0.02579, 0.04907, 0.1426, 0.3963, 0.9675, 1.921", \
-            "0.03821, 0.05956, 0.1462, 0.3974, 0.9686, 1.921", \
-            "0.05166, 0.07343, 0.1548, 0.4009, 0.9698, 1.922" \
+            "0.02169, 0.04643, 0.1414, 0.3956, 0.9674, 1.921", \
+            "0.02326, 0.04756, 0.142, 0.3958, 0.9674, 1.921", \
+            "0.02978, 0.05224, 0.1434, 0.3965, 0.9677, 1.92", \
+            "0.05857, 0.0836, 0.1654, 0.4033, 0.9693, 1.921", \
+            "0.09479, 0.1272, 0.2131, 0.433, 0.9783, 1.923" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03768, 0.03768, 0.03768, 0.03768, 0.03768, 0.03768", \
-            "0.06567, 0.06567, 0.06567, 0.06567, 0.06567, 0.06567", \
-            "0.09467, 0.09467, 0.09467, 0.09467, 0.09467, 0.09467", \
-            "0.1511, 0.1511, 0.1511, 0.1511, 0.1511, 0.1511", \
-            "0.1893, 0.1893, 0.1893, 0.1893, 0.1893, 0.1893" \
+            "0.04087, 0.04087, 0.04087, 0.04087, 0.04087, 0.04087", \
+            "0.06639, 0.06639, 0.06639, 0.06639, 0.06639, 0.06639", \
+            "0.1061, 0.1061, 0.1061, 0.1061, 0.1061, 0.1061", \
+            "0.208, 0.208, 0.208, 0.208, 0.208, 0.208", \
+            "0.2855, 0.2855, 0.2855, 0.2855, 0.2855, 0.2855" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01866, 0.01866, 0.01866, 0.01866, 0.01866, 0.01866", \
-            "0.03858, 0.03858, 0.03858, 0.03858, 0.03858, 0.03858", \
-            "0.07003, 0.07003, 0.07003, 0.07003, 0.07003, 0.07003", \
-            "0.1683, 0.1683, 0.1683, 0.1683, 0.1683, 0.1683", \
-            "0.2731, 0.2731, 0.2731, 0.2731, 0.2731, 0.2731" \
+            "0.02181, 0.02181, 0.02181, 0.02181, 0.02181, 0.02181", \
+            "0.03922, 0.03922, 0.03922, 0.03922, 0.03922, 0.03922", \
+            "0.0798, 0.0798, 0.0798, 0.0798, 0.0798, 0.0798", \
+            "0.238, 0.238, 0.238, 0.238, 0.238, 0.238", \
+            "0.4441, 0.4441, 0.4441, 0.4441, 0.4441, 0.4441" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02316, 0.02316, 0.02316, 0.02316, 0.02316, 0.02316", \
-            "0.02395, 0.02395, 0.02395, 0.02395, 0.02395, 0.02395", \
-            "0.03234, 0.03234, 0.03234, 0.03234, 0.03234, 0.03234", \
-            "0.07109, 0.07109, 0.07109, 0.07109, 0.07109, 0.07109", \
-            "0.1232, 0.1232, 0.1232, 0.1232, 0.1232, 0.1232" \
+            "0.0229, 0.0229, 0.0229, 0.0229, 0.0229, 0.0229", \
+            "0.02311, 0.02311, 0.02311, 0.02311, 0.02311, 0.02311", \
+            "0.03355, 0.03355, 0.03355, 0.03355, 0.03355, 0.03355", \
+            "0.1503, 0.1503, 0.1503, 0.1503, 0.1503, 0.1503", \
+            "0.429, 0.429, 0.429, 0.429, 0.429, 0.429" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02724, 0.02724, 0.02724, 0.02724, 0.02724, 0.02724", \
-            "0.07933, 0.07933, 0.07933, 0.07933, 0.07933, 0.07933", \
-            "0.242, 0.242, 0.242, 0.242, 0.242, 0.242", \
-            "0.8996, 0.8996, 0.8996, 0.8996, 0.8996, 0.8996", \
-            "1.777, 1.777, 1.777, 1.777, 1.777, 1.777" \
+            "0.0239, 0.0239, 0.0239, 0.0239, 0.0239, 0.0239", \
+            "0.0694, 0.0694, 0.0694, 0.0694, 0.0694, 0.0694", \
+            "0.2236, 0.2236, 0.2236, 0.2236, 0.2236, 0.2236", \
+            "0.9448, 0.9448, 0.9448, 0.9448, 0.9448, 0.9448", \
+            "2.078, 2.078, 2.078, 2.078, 2.078, 2.078" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005235, 0.00554, 0.005756, 0.005703, 0.005527, 0.005536", \
-            "0.005012, 0.005154, 0.005474, 0.005726, 0.005796, 0.005787", \
-            "0.005383, 0.005298, 0.005306, 0.005503, 0.005676, 0.005749", \
-            "0.007815, 0.007317, 0.006582, 0.006029, 0.005805, 0.00578", \
-            "0.0115, 0.01065, 0.009192, 0.007798, 0.006802, 0.006324" \
+            "0.005279, 0.005611, 0.0058, 0.005745, 0.005869, 0.005885", \
+            "0.005007, 0.005162, 0.005481, 0.005672, 0.00576, 0.005796", \
+            "0.005659, 0.005316, 0.005318, 0.005499, 0.00567, 0.005758", \
+            "0.0125, 0.01064, 0.007218, 0.006086, 0.005789, 0.005754", \
+            "0.02458, 0.0221, 0.01508, 0.008664, 0.006874, 0.006289" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001061, -0.0007728, -0.0005944, -0.0005388, -0.0005163, -0.0005112", \
-            "-0.001366, -0.001157, -0.0008083, -0.0006224, -0.000551, -0.0005252", \
-            "-0.001055, -0.001112, -0.001004, -0.0007736, -0.000626, -0.0005618", \
-            "0.001381, 0.0008649, 0.0001234, -0.0003427, -0.0004867, -0.000505", \
-            "0.00508, 0.00423, 0.002696, 0.001311, 0.0004266, 0.00001981" \
+            "-0.001004, -0.0007129, -0.0005639, -0.0004773, -0.000502, -0.0004965", \
+            "-0.001322, -0.001137, -0.0007929, -0.0005998, -0.000531, -0.000506", \
+            "0.00001041, -0.0007435, -0.0009688, -0.0007713, -0.0006277, -0.000563", \
+            "0.008106, 0.006145, 0.002041, -0.000106, -0.0004701, -0.0005157", \
+            "0.01859, 0.01639, 0.01024, 0.003266, 0.0006939, 0.00004738" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01213, 0.01211, 0.01206, 0.012, 0.01223, 0.01223", \
-            "0.01205, 0.01206, 0.01206, 0.01212, 0.01212, 0.01212", \
-            "0.01256, 0.01256, 0.01258, 0.01261, 0.01261, 0.01261", \
-            "0.01548, 0.01547, 0.01548, 0.01546, 0.01546, 0.01546", \
-            "0.01978, 0.01977, 0.01977, 0.01977, 0.01977, 0.01977" \
+            "0.01219, 0.01219, 0.01229, 0.01174, 0.01174, 0.01174", \
+            "0.01205, 0.01206, 0.01198, 0.01216, 0.01216, 0.01216", \
+            "0.01282, 0.01292, 0.01294, 0.01298, 0.01298, 0.01298", \
+            "0.0185, 0.01878, 0.01867, 0.01875, 0.01874, 0.01873", \
+            "0.02758, 0.0285, 0.02749, 0.02712, 0.02709, 0.02708" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009495, 0.009494, 0.009492, 0.009423, 0.009578, 0.009578", \
-            "0.00941, 0.009415, 0.009458, 0.009387, 0.009394, 0.009394", \
-            "0.009921, 0.009921, 0.009921, 0.009916, 0.009918, 0.009919", \
-            "0.01282, 0.01282, 0.01282, 0.01281, 0.01281, 0.01281", \
-            "0.01709, 0.01709, 0.0171, 0.0171, 0.0171, 0.0171" \
+            "0.009555, 0.009555, 0.009559, 0.009471, 0.009052, 0.009051", \
+            "0.009406, 0.009408, 0.00945, 0.009599, 0.009601, 0.009601", \
+            "0.009914, 0.01008, 0.01016, 0.01017, 0.01017, 0.01017", \
+            "0.01408, 0.01448, 0.01532, 0.01569, 0.01571, 0.01571", \
+            "0.02198, 0.02227, 0.02293, 0.02365, 0.02385, 0.02386" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003063;
-      rise_capacitance : 0.003067;
-      rise_capacitance_range (0.001864, 0.004271);
-      fall_capacitance : 0.003058;
-      fall_capacitance_range (0.001845, 0.004271);
+      capacitance : 0.003062;
+      rise_capacitance : 0.003069;
+      rise_capacitance_range (0.001863, 0.004275);
+      fall_capacitance : 0.003054;
+      fall_capacitance_range (0.001844, 0.004264);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.0007604");
+          values ("-0.0007607");
         }
         fall_power (scalar) {
-          values ("0.0007554");
+          values ("0.0007547");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005242;
-      rise_capacitance : 0.005242;
-      rise_capacitance_range (0.005212, 0.005271);
-      fall_capacitance : 0.005242;
-      fall_capacitance_range (0.005213, 0.005272);
+      capacitance : 0.005249;
+      rise_capacitance : 0.005245;
+      rise_capacitance_range (0.005219, 0.005271);
+      fall_capacitance : 0.005252;
+      fall_capacitance_range (0.005223, 0.005282);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03394, 0.05323, 0.1194, 0.2938, 0.6847, 1.337", \
-            "0.06043, 0.08362, 0.1495, 0.323, 0.7147, 1.367", \
-            "0.09658, 0.1409, 0.2409, 0.418, 0.8093, 1.462", \
-            "0.1502, 0.2358, 0.4352, 0.7534, 1.192, 1.844", \
-            "0.1823, 0.2982, 0.5738, 1.024, 1.653, 2.356" \
+            "0.04319, 0.06597, 0.134, 0.3084, 0.7002, 1.353", \
+            "0.08284, 0.1196, 0.2071, 0.3888, 0.7815, 1.435", \
+            "0.1383, 0.1977, 0.3373, 0.5717, 0.9882, 1.646", \
+            "0.2461, 0.364, 0.6183, 1.033, 1.641, 2.412", \
+            "0.2594, 0.489, 0.8616, 1.431, 2.256, 3.23" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01479, 0.03874, 0.1338, 0.3893, 0.9642, 1.922", \
-            "0.02445, 0.04391, 0.1341, 0.3893, 0.9642, 1.922", \
-            "0.0599, 0.08962, 0.1673, 0.3919, 0.9642, 1.922", \
-            "0.1579, 0.2147, 0.3557, 0.5808, 1.025, 1.923", \
-            "0.257, 0.3374, 0.5327, 0.8505, 1.293, 2.046" \
+            "0.01977, 0.04425, 0.1368, 0.3915, 0.9663, 1.924", \
+            "0.04823, 0.07726, 0.1657, 0.4082, 0.9781, 1.936", \
+            "0.1327, 0.167, 0.2728, 0.5022, 1.037, 1.975", \
+            "0.4729, 0.5008, 0.6371, 0.9296, 1.455, 2.308", \
+            "0.931, 0.9502, 1.08, 1.427, 2.034, 2.895" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03059, 0.04676, 0.0978, 0.2306, 0.529, 1.027", \
-            "0.05871, 0.07949, 0.1312, 0.2634, 0.562, 1.06", \
-            "0.09755, 0.1388, 0.2248, 0.3646, 0.6629, 1.161", \
-            "0.157, 0.2403, 0.422, 0.6983, 1.068, 1.564", \
-            "0.1954, 0.3091, 0.568, 0.9696, 1.515, 2.104" \
+            "0.03939, 0.05895, 0.1138, 0.2474, 0.5464, 1.044", \
+            "0.07635, 0.1086, 0.1853, 0.3326, 0.6346, 1.133", \
+            "0.1355, 0.1908, 0.3156, 0.5207, 0.862, 1.373", \
+            "0.2617, 0.3703, 0.609, 0.9843, 1.52, 2.177", \
+            "0.3317, 0.5213, 0.8666, 1.394, 2.135, 2.992" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01324, 0.03052, 0.09843, 0.2828, 0.6981, 1.39", \
-            "0.02491, 0.03767, 0.09913, 0.2833, 0.6981, 1.39", \
-            "0.06331, 0.08386, 0.1381, 0.2898, 0.6982, 1.39", \
-            "0.1652, 0.2131, 0.3183, 0.4875, 0.7823, 1.399", \
-            "0.2672, 0.3393, 0.4963, 0.737, 1.07, 1.561" \
+            "0.01872, 0.03704, 0.1036, 0.2858, 0.7007, 1.393", \
+            "0.04724, 0.06982, 0.1394, 0.3116, 0.717, 1.407", \
+            "0.1305, 0.1586, 0.2443, 0.4212, 0.8019, 1.466", \
+            "0.4618, 0.4888, 0.602, 0.8377, 1.251, 1.88", \
+            "0.907, 0.9283, 1.044, 1.326, 1.813, 2.486" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05131, 0.06994, 0.1353, 0.309, 0.6998, 1.351", \
-            "0.07693, 0.09575, 0.1618, 0.3371, 0.7276, 1.379", \
-            "0.1104, 0.1296, 0.1954, 0.3696, 0.7603, 1.412", \
-            "0.1655, 0.1867, 0.2524, 0.4263, 0.8168, 1.468", \
-            "0.2001, 0.2241, 0.2901, 0.4639, 0.8544, 1.506" \
+            "0.05333, 0.07197, 0.1374, 0.3122, 0.704, 1.355", \
+            "0.07913, 0.09802, 0.1639, 0.3405, 0.7312, 1.383", \
+            "0.1215, 0.1409, 0.2062, 0.379, 0.7697, 1.421", \
+            "0.1971, 0.2191, 0.2846, 0.4573, 0.8478, 1.499", \
+            "0.2203, 0.2454, 0.311, 0.4845, 0.8749, 1.526" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01455, 0.03864, 0.1338, 0.3893, 0.9642, 1.922", \
-            "0.0148, 0.03878, 0.1341, 0.3897, 0.9642, 1.922", \
-            "0.01608, 0.03929, 0.1338, 0.3894, 0.9643, 1.922", \
-            "0.02101, 0.04182, 0.1345, 0.3896, 0.964, 1.922", \
-            "0.02629, 0.04546, 0.1352, 0.3899, 0.9643, 1.922" \
+            "0.01458, 0.03865, 0.1338, 0.3893, 0.9643, 1.922", \
+            "0.01496, 0.0388, 0.1339, 0.3894, 0.9643, 1.922", \
+            "0.01661, 0.03945, 0.1339, 0.3894, 0.9642, 1.922", \
+            "0.02298, 0.04272, 0.1346, 0.3896, 0.9642, 1.922", \
+            "0.02918, 0.04686, 0.1354, 0.3899, 0.9643, 1.922" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03618, 0.052, 0.1027, 0.2353, 0.534, 1.031", \
-            "0.05991, 0.07712, 0.1281, 0.2613, 0.5592, 1.057", \
-            "0.08596, 0.1079, 0.1609, 0.2943, 0.5924, 1.09", \
-            "0.09698, 0.1332, 0.1978, 0.3328, 0.6311, 1.128", \
-            "0.0649, 0.1148, 0.1965, 0.3384, 0.6414, 1.139" \
+            "0.04, 0.05615, 0.1069, 0.24, 0.5391, 1.036", \
+            "0.0708, 0.09039, 0.1423, 0.2753, 0.5742, 1.072", \
+            "0.1085, 0.1404, 0.2014, 0.3331, 0.6315, 1.129", \
+            "0.04712, 0.0887, 0.1789, 0.3346, 0.6393, 1.135", \
+            "-0.2779, -0.08443, 0.01018, 0.1826, 0.5101, 1.019" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01263, 0.0304, 0.0984, 0.2828, 0.6981, 1.39", \
-            "0.01592, 0.0324, 0.09873, 0.2833, 0.6981, 1.39", \
-            "0.02619, 0.04061, 0.1023, 0.2844, 0.6983, 1.39", \
-            "0.05298, 0.06788, 0.1186, 0.2911, 0.7015, 1.392", \
-            "0.07895, 0.09625, 0.1438, 0.3059, 0.7109, 1.396" \
+            "0.01342, 0.03083, 0.09845, 0.2828, 0.6981, 1.39", \
+            "0.0203, 0.03603, 0.1003, 0.2836, 0.6982, 1.39", \
+            "0.03939, 0.05658, 0.1111, 0.2861, 0.699, 1.39", \
+            "0.08827, 0.1165, 0.1773, 0.3304, 0.7169, 1.395", \
+            "0.1331, 0.1722, 0.2501, 0.4061, 0.7822, 1.434" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03113, 0.03113, 0.03113, 0.03113, 0.03113, 0.03113", \
-            "0.05928, 0.05928, 0.05928, 0.05928, 0.05928, 0.05928", \
-            "0.1055, 0.1055, 0.1055, 0.1055, 0.1055, 0.1055", \
-            "0.2139, 0.2139, 0.2139, 0.2139, 0.2139, 0.2139", \
-            "0.3212, 0.3212, 0.3212, 0.3212, 0.3212, 0.3212" \
+            "0.03642, 0.03642, 0.03642, 0.03642, 0.03642, 0.03642", \
+            "0.07472, 0.07472, 0.07472, 0.07472, 0.07472, 0.07472", \
+            "0.161, 0.161, 0.161, 0.161, 0.161, 0.161", \
+            "0.4361, 0.4361, 0.4361, 0.4361, 0.4361, 0.4361", \
+            "0.7365, 0.7365, 0.7365, 0.7365, 0.7365, 0.7365" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01588, 0.01588, 0.01588, 0.01588, 0.01588, 0.01588", \
-            "0.03941, 0.03941, 0.03941, 0.03941, 0.03941, 0.03941", \
-            "0.09192, 0.09192, 0.09192, 0.09192, 0.09192, 0.09192", \
-            "0.2447, 0.2447, 0.2447, 0.2447, 0.2447, 0.2447", \
-            "0.416, 0.416, 0.416, 0.416, 0.416, 0.416" \
+            "0.0207, 0.0207, 0.0207, 0.0207, 0.0207, 0.0207", \
+            "0.05398, 0.05398, 0.05398, 0.05398, 0.05398, 0.05398", \
+            "0.1482, 0.1482, 0.1482, 0.1482, 0.1482, 0.1482", \
+            "0.5051, 0.5051, 0.5051, 0.5051, 0.5051, 0.5051", \
+            "0.9562, 0.9562, 0.9562, 0.9562, 0.9562, 0.9562" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05865, 0.05865, 0.05865, 0.05865, 0.05865, 0.05865", \
-            "0.08137, 0.08137, 0.08137, 0.08137, 0.08137, 0.08137", \
-            "0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165", \
-            "0.1832, 0.1832, 0.1832, 0.1832, 0.1832, 0.1832", \
-            "0.2323, 0.2323, 0.2323, 0.2323, 0.2323, 0.2323" \
+            "0.0609, 0.0609, 0.0609, 0.0609, 0.0609, 0.0609", \
+            "0.08495, 0.08495, 0.08495, 0.08495, 0.08495, 0.08495", \
+            "0.1312, 0.1312, 0.1312, 0.1312, 0.1312, 0.1312", \
+            "0.2394, 0.2394, 0.2394, 0.2394, 0.2394, 0.2394", \
+            "0.3159, 0.3159, 0.3159, 0.3159, 0.3159, 0.3159" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02687, 0.02687, 0.02687, 0.02687, 0.02687, 0.02687", \
-            "0.02815, 0.02815, 0.02815, 0.02815, 0.02815, 0.02815", \
-            "0.03584, 0.03584, 0.03584, 0.03584, 0.03584, 0.03584", \
-            "0.06054, 0.06054, 0.06054, 0.06054, 0.06054, 0.06054", \
-            "0.0837, 0.0837, 0.0837, 0.0837, 0.0837, 0.0837" \
+            "0.02713, 0.02713, 0.02713, 0.02713, 0.02713, 0.02713", \
+            "0.02977, 0.02977, 0.02977, 0.02977, 0.02977, 0.02977", \
+            "0.04248, 0.04248, 0.04248, 0.04248, 0.04248, 0.04248", \
+            "0.08387, 0.08387, 0.08387, 0.08387, 0.08387, 0.08387", \
+            "0.1221, 0.1221, 0.1221, 0.1221, 0.1221, 0.1221" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0497, 0.05133, 0.05334, 0.05386, 0.05443, 0.05396", \
-            "0.05325, 0.05141, 0.05209, 0.05314, 0.05364, 0.05391", \
-            "0.07352, 0.06395, 0.05703, 0.05477, 0.05448, 0.05452", \
-            "0.1544, 0.1355, 0.1067, 0.08384, 0.06962, 0.06292", \
-            "0.2613, 0.2383, 0.1928, 0.1463, 0.1099, 0.0886" \
+            "0.05087, 0.05156, 0.05343, 0.05437, 0.05386, 0.05466", \
+            "0.05859, 0.05365, 0.05284, 0.05362, 0.05409, 0.05428", \
+            "0.09811, 0.07921, 0.06378, 0.05795, 0.05578, 0.05515", \
+            "0.3076, 0.274, 0.1846, 0.1178, 0.08855, 0.07399", \
+            "0.6308, 0.5836, 0.448, 0.2759, 0.1733, 0.127" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.0246, -0.02351, -0.02174, -0.02097, -0.0206, -0.02052", \
-            "-0.0196, -0.02306, -0.02257, -0.02129, -0.02082, -0.02068", \
-            "0.002911, -0.00894, -0.01752, -0.01994, -0.02048, -0.02063", \
-            "0.08261, 0.06293, 0.02966, 0.005951, -0.007074, -0.01302", \
-            "0.1877, 0.1635, 0.1127, 0.0622, 0.02762, 0.008822" \
+            "-0.02203, -0.02294, -0.02151, -0.02085, -0.02068, -0.02069", \
+            "-0.004729, -0.0178, -0.02152, -0.02088, -0.02064, -0.02057", \
+            "0.0517, 0.02412, -0.007954, -0.01685, -0.01914, -0.01991", \
+            "0.2688, 0.2359, 0.1397, 0.04852, 0.01054, -0.003257", \
+            "0.5783, 0.5325, 0.4001, 0.216, 0.09175, 0.04372" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06428, 0.06423, 0.06421, 0.06421, 0.06431, 0.06432", \
-            "0.06558, 0.06558, 0.06534, 0.06463, 0.06471, 0.06472", \
-            "0.07285, 0.07283, 0.07271, 0.07211, 0.07212, 0.07214", \
-            "0.1058, 0.1057, 0.1059, 0.1057, 0.1056, 0.1056", \
-            "0.1508, 0.1508, 0.1508, 0.1502, 0.1502, 0.1502" \
+            "0.06444, 0.06437, 0.06441, 0.06511, 0.06435, 0.06435", \
+            "0.06523, 0.06521, 0.06532, 0.06956, 0.06962, 0.06964", \
+            "0.07261, 0.07282, 0.07315, 0.07231, 0.0723, 0.07228", \
+            "0.1102, 0.1107, 0.1118, 0.1109, 0.1108, 0.1108", \
+            "0.1647, 0.1649, 0.1659, 0.166, 0.1661, 0.1661" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02282, 0.02287, 0.02283, 0.02268, 0.02289, 0.02294", \
-            "0.02312, 0.02321, 0.02318, 0.02319, 0.02353, 0.02354", \
-            "0.02824, 0.02828, 0.02832, 0.02886, 0.02884, 0.02884", \
-            "0.05477, 0.05414, 0.05383, 0.05382, 0.05367, 0.05365", \
-            "0.09224, 0.09096, 0.08997, 0.08961, 0.08947, 0.08942" \
+            "0.02281, 0.02285, 0.02287, 0.02305, 0.02298, 0.02323", \
+            "0.02321, 0.02337, 0.02344, 0.02362, 0.02366, 0.02365", \
+            "0.03239, 0.03327, 0.0343, 0.03448, 0.03459, 0.03461", \
+            "0.08855, 0.08851, 0.08893, 0.09034, 0.09075, 0.09078", \
+            "0.1634, 0.1639, 0.1646, 0.1652, 0.1659, 0.166" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02438;
-      rise_capacitance : 0.02439;
-      rise_capacitance_range (0.005384, 0.04339);
-      fall_capacitance : 0.02438;
-      fall_capacitance_range (0.005384, 0.04338);
+      capacitance : 0.02436;
+      rise_capacitance : 0.02434;
+      rise_capacitance_range (0.005384, 0.0433);
+      fall_capacitance : 0.02437;
+      fall_capacitance_range (0.005382, 0.04336);
       internal_power () {
         rise_power (scalar) {
           values ("-0.002007");
         }
         fall_power (scalar) {
-          values ("0.002007");
+          values ("0.002006");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01814;
-      rise_capacitance : 0.01814;
-      rise_capacitance_range (0.01584, 0.02044);
-      fall_capacitance : 0.01814;
-      fall_capacitance_range (0.01584, 0.02045);
+      capacitance : 0.01811;
+      rise_capacitance : 0.0181;
+      rise_capacitance_range (0.01575, 0.02045);
+      fall_capacitance : 0.01812;
+      fall_capacitance_range (0.01583, 0.02042);
     }
   }
 }

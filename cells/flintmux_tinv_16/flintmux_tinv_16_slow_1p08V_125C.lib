@@ -83,44 +83,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07399, 0.1208, 0.2835, 0.7139, 1.683, 3.296", \
-            "0.1057, 0.1518, 0.3137, 0.7442, 1.713, 3.326", \
-            "0.1908, 0.2557, 0.4203, 0.8511, 1.82, 3.433", \
-            "0.3552, 0.4972, 0.8085, 1.28, 2.247, 3.861", \
-            "0.4706, 0.6763, 1.145, 1.828, 2.819, 4.431" \
+            "0.08267, 0.1316, 0.2949, 0.7257, 1.694, 3.308", \
+            "0.1437, 0.2108, 0.386, 0.8182, 1.787, 3.401", \
+            "0.2641, 0.3757, 0.6121, 1.069, 2.042, 3.657", \
+            "0.5342, 0.7293, 1.175, 1.847, 2.929, 4.569", \
+            "0.7664, 1.024, 1.649, 2.596, 3.93, 5.693" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03366, 0.09222, 0.3223, 0.9385, 2.325, 4.636", \
-            "0.03448, 0.09236, 0.3226, 0.9387, 2.325, 4.636", \
-            "0.06731, 0.1146, 0.3232, 0.9387, 2.325, 4.636", \
-            "0.1971, 0.2822, 0.4896, 0.9724, 2.325, 4.636", \
-            "0.3461, 0.4609, 0.76, 1.202, 2.36, 4.636" \
+            "0.03655, 0.09496, 0.3237, 0.94, 2.327, 4.637", \
+            "0.06451, 0.1254, 0.3414, 0.9518, 2.338, 4.649", \
+            "0.1503, 0.2283, 0.4348, 1.005, 2.374, 4.683", \
+            "0.4923, 0.5847, 0.8687, 1.407, 2.642, 4.861", \
+            "0.9531, 1.035, 1.383, 2.006, 3.187, 5.261" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06539, 0.1045, 0.2308, 0.562, 1.308, 2.55", \
-            "0.1004, 0.1395, 0.2656, 0.597, 1.342, 2.584", \
-            "0.1867, 0.2448, 0.3767, 0.7082, 1.454, 2.696", \
-            "0.3539, 0.4836, 0.7552, 1.149, 1.892, 3.133", \
-            "0.4714, 0.6648, 1.079, 1.678, 2.479, 3.718" \
+            "0.07564, 0.1173, 0.2452, 0.5764, 1.322, 2.564", \
+            "0.1336, 0.1936, 0.3443, 0.6821, 1.429, 2.671", \
+            "0.2459, 0.3441, 0.563, 0.9498, 1.711, 2.956", \
+            "0.5112, 0.6912, 1.1, 1.716, 2.658, 3.981", \
+            "0.7398, 0.9876, 1.565, 2.434, 3.643, 5.162" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03029, 0.07243, 0.2367, 0.6807, 1.68, 3.346", \
-            "0.0321, 0.073, 0.237, 0.6807, 1.68, 3.346", \
-            "0.0694, 0.1015, 0.2403, 0.6809, 1.68, 3.346", \
-            "0.21, 0.2699, 0.424, 0.738, 1.68, 3.346", \
-            "0.3662, 0.4547, 0.6795, 1.005, 1.756, 3.346" \
+            "0.03374, 0.07654, 0.2395, 0.6825, 1.682, 3.347", \
+            "0.06347, 0.1136, 0.2716, 0.7018, 1.698, 3.363", \
+            "0.1489, 0.2153, 0.388, 0.7924, 1.757, 3.412", \
+            "0.4867, 0.5694, 0.8196, 1.262, 2.163, 3.717", \
+            "0.9335, 1.014, 1.32, 1.855, 2.793, 4.293" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1143, 0.1572, 0.3113, 0.7231, 1.648, 3.189", \
-            "0.1489, 0.192, 0.3467, 0.7581, 1.683, 3.225", \
-            "0.2255, 0.2689, 0.4248, 0.8357, 1.76, 3.302", \
-            "0.3616, 0.4064, 0.5612, 0.9717, 1.896, 3.438", \
-            "0.457, 0.5044, 0.659, 1.069, 1.994, 3.535" \
+            "0.1169, 0.1599, 0.3145, 0.7275, 1.652, 3.194", \
+            "0.1542, 0.1975, 0.3542, 0.765, 1.69, 3.231", \
+            "0.2343, 0.2779, 0.4331, 0.8441, 1.769, 3.31", \
+            "0.4137, 0.4595, 0.6138, 1.024, 1.949, 3.49", \
+            "0.5552, 0.6049, 0.7593, 1.169, 2.094, 3.635" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03337, 0.09216, 0.3224, 0.9387, 2.325, 4.637", \
-            "0.03347, 0.09229, 0.3226, 0.9387, 2.325, 4.637", \
-            "0.03446, 0.09255, 0.3229, 0.9388, 2.325, 4.637", \
-            "0.04001, 0.09476, 0.3229, 0.9385, 2.325, 4.637", \
-            "0.04764, 0.09854, 0.3236, 0.9385, 2.325, 4.637" \
+            "0.03337, 0.09213, 0.3223, 0.9387, 2.325, 4.637", \
+            "0.03371, 0.09243, 0.3229, 0.9386, 2.325, 4.637", \
+            "0.03499, 0.09265, 0.3225, 0.9388, 2.325, 4.637", \
+            "0.0424, 0.09576, 0.323, 0.9384, 2.325, 4.637", \
+            "0.05233, 0.1008, 0.3239, 0.9386, 2.325, 4.636" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07852, 0.1163, 0.2403, 0.5671, 1.304, 2.531", \
-            "0.113, 0.1509, 0.2747, 0.6018, 1.338, 2.565", \
-            "0.1869, 0.2291, 0.3544, 0.6815, 1.418, 2.644", \
-            "0.304, 0.365, 0.4976, 0.824, 1.559, 2.785", \
-            "0.3596, 0.4407, 0.589, 0.9146, 1.649, 2.874" \
+            "0.08254, 0.1204, 0.2446, 0.5728, 1.309, 2.536", \
+            "0.1302, 0.1702, 0.2948, 0.6221, 1.358, 2.585", \
+            "0.2316, 0.2831, 0.4109, 0.7372, 1.473, 2.699", \
+            "0.415, 0.5168, 0.6902, 1.019, 1.751, 2.976", \
+            "0.4008, 0.5527, 0.7966, 1.164, 1.896, 3.118" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02987, 0.0724, 0.2367, 0.6807, 1.68, 3.346", \
-            "0.03009, 0.07263, 0.2369, 0.6807, 1.68, 3.346", \
-            "0.04176, 0.07974, 0.2384, 0.6809, 1.68, 3.346", \
-            "0.08283, 0.1143, 0.2524, 0.686, 1.682, 3.346", \
-            "0.1237, 0.1554, 0.2751, 0.6931, 1.686, 3.348" \
+            "0.03017, 0.07255, 0.2367, 0.6807, 1.68, 3.346", \
+            "0.03538, 0.07573, 0.2376, 0.6808, 1.68, 3.346", \
+            "0.05924, 0.09397, 0.2434, 0.6819, 1.68, 3.346", \
+            "0.142, 0.1863, 0.3007, 0.6962, 1.684, 3.347", \
+            "0.2255, 0.285, 0.4097, 0.7519, 1.698, 3.351" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05884, 0.05884, 0.05884, 0.05884, 0.05884, 0.05884", \
-            "0.09258, 0.09258, 0.09258, 0.09258, 0.09258, 0.09258", \
-            "0.1702, 0.1702, 0.1702, 0.1702, 0.1702, 0.1702", \
-            "0.331, 0.331, 0.331, 0.331, 0.331, 0.331", \
-            "0.4667, 0.4667, 0.4667, 0.4667, 0.4667, 0.4667" \
+            "0.0649, 0.0649, 0.0649, 0.0649, 0.0649, 0.0649", \
+            "0.1117, 0.1117, 0.1117, 0.1117, 0.1117, 0.1117", \
+            "0.2172, 0.2172, 0.2172, 0.2172, 0.2172, 0.2172", \
+            "0.5268, 0.5268, 0.5268, 0.5268, 0.5268, 0.5268", \
+            "0.87, 0.87, 0.87, 0.87, 0.87, 0.87" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03255, 0.03255, 0.03255, 0.03255, 0.03255, 0.03255", \
-            "0.047, 0.047, 0.047, 0.047, 0.047, 0.047", \
-            "0.1171, 0.1171, 0.1171, 0.1171, 0.1171, 0.1171", \
-            "0.313, 0.313, 0.313, 0.313, 0.313, 0.313", \
-            "0.5143, 0.5143, 0.5143, 0.5143, 0.5143, 0.5143" \
+            "0.03533, 0.03533, 0.03533, 0.03533, 0.03533, 0.03533", \
+            "0.06578, 0.06578, 0.06578, 0.06578, 0.06578, 0.06578", \
+            "0.1616, 0.1616, 0.1616, 0.1616, 0.1616, 0.1616", \
+            "0.5157, 0.5157, 0.5157, 0.5157, 0.5157, 0.5157", \
+            "0.971, 0.971, 0.971, 0.971, 0.971, 0.971" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.1193, 0.1193, 0.1193, 0.1193, 0.1193, 0.1193", \
-            "0.1516, 0.1516, 0.1516, 0.1516, 0.1516, 0.1516", \
-            "0.2204, 0.2204, 0.2204, 0.2204, 0.2204, 0.2204", \
-            "0.3574, 0.3574, 0.3574, 0.3574, 0.3574, 0.3574", \
-            "0.4596, 0.4596, 0.4596, 0.4596, 0.4596, 0.4596" \
+            "0.1233, 0.1233, 0.1233, 0.1233, 0.1233, 0.1233", \
+            "0.1587, 0.1587, 0.1587, 0.1587, 0.1587, 0.1587", \
+            "0.2344, 0.2344, 0.2344, 0.2344, 0.2344, 0.2344", \
+            "0.4241, 0.4241, 0.4241, 0.4241, 0.4241, 0.4241", \
+            "0.5894, 0.5894, 0.5894, 0.5894, 0.5894, 0.5894" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0559, 0.0559, 0.0559, 0.0559, 0.0559, 0.0559", \
-            "0.05627, 0.05627, 0.05627, 0.05627, 0.05627, 0.05627", \
-            "0.06241, 0.06241, 0.06241, 0.06241, 0.06241, 0.06241", \
-            "0.0962, 0.0962, 0.0962, 0.0962, 0.0962, 0.0962", \
-            "0.1335, 0.1335, 0.1335, 0.1335, 0.1335, 0.1335" \
+            "0.056, 0.056, 0.056, 0.056, 0.056, 0.056", \
+            "0.05762, 0.05762, 0.05762, 0.05762, 0.05762, 0.05762", \
+            "0.06857, 0.06857, 0.06857, 0.06857, 0.06857, 0.06857", \
+            "0.1255, 0.1255, 0.1255, 0.1255, 0.1255, 0.1255", \
+            "0.1875, 0.1875, 0.1875, 0.1875, 0.1875, 0.1875" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03124, 0.03262, 0.0336, 0.03343, 0.03331, 0.03371", \
-            "0.03078, 0.0316, 0.03274, 0.03334, 0.03357, 0.03367", \
-            "0.03217, 0.03159, 0.03221, 0.03319, 0.03372, 0.03399", \
-            "0.04324, 0.03786, 0.03445, 0.0334, 0.03351, 0.03377", \
-            "0.0591, 0.04966, 0.0413, 0.03665, 0.03477, 0.03429" \
+            "0.03127, 0.0327, 0.03369, 0.03389, 0.03408, 0.03415", \
+            "0.03132, 0.03175, 0.03301, 0.03368, 0.03398, 0.03403", \
+            "0.03088, 0.03162, 0.03237, 0.03316, 0.0337, 0.03392", \
+            "0.05275, 0.04004, 0.03502, 0.03449, 0.03391, 0.03391", \
+            "0.1003, 0.07905, 0.05162, 0.04129, 0.03692, 0.03535" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.01488, -0.01371, -0.01288, -0.01253, -0.01239, -0.01237", \
-            "-0.01574, -0.01493, -0.01342, -0.0127, -0.01249, -0.01241", \
-            "-0.01298, -0.01456, -0.0141, -0.01328, -0.01286, -0.0127", \
-            "0.00113, -0.005943, -0.01092, -0.01249, -0.01269, -0.01265", \
-            "0.01828, 0.007986, -0.00272, -0.008533, -0.01095, -0.01176" \
+            "-0.01468, -0.01355, -0.01262, -0.01258, -0.01247, -0.01245", \
+            "-0.01267, -0.01442, -0.01328, -0.01269, -0.0125, -0.01243", \
+            "-0.0022, -0.01108, -0.01356, -0.01313, -0.0128, -0.01267", \
+            "0.03268, 0.01521, -0.003679, -0.01059, -0.01196, -0.01228", \
+            "0.07383, 0.05167, 0.01611, -0.0017, -0.008074, -0.01023" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04025, 0.0402, 0.04018, 0.04055, 0.04054, 0.04055", \
-            "0.03986, 0.0398, 0.03963, 0.03942, 0.03888, 0.03888", \
-            "0.04042, 0.0404, 0.04097, 0.041, 0.04101, 0.04101", \
-            "0.04437, 0.04436, 0.04444, 0.04443, 0.04444, 0.04443", \
-            "0.05041, 0.0504, 0.05037, 0.05038, 0.05037, 0.05038" \
+            "0.04043, 0.04039, 0.0404, 0.03966, 0.03966, 0.03965", \
+            "0.0399, 0.03988, 0.03977, 0.03951, 0.0395, 0.0395", \
+            "0.04026, 0.04026, 0.04068, 0.04069, 0.0407, 0.0407", \
+            "0.04408, 0.0444, 0.04459, 0.0446, 0.0446, 0.04459", \
+            "0.05136, 0.05163, 0.05218, 0.05227, 0.05226, 0.05225" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01517, 0.01516, 0.01515, 0.0147, 0.01482, 0.01483", \
-            "0.01452, 0.01454, 0.01455, 0.01444, 0.01444, 0.01445", \
-            "0.01453, 0.01459, 0.01469, 0.0146, 0.0146, 0.0146", \
-            "0.01711, 0.01716, 0.01718, 0.01718, 0.01718, 0.01719", \
-            "0.02174, 0.02171, 0.0217, 0.0217, 0.0217, 0.0217" \
+            "0.01527, 0.01527, 0.01525, 0.01526, 0.01527, 0.01527", \
+            "0.0145, 0.01453, 0.01452, 0.01453, 0.01454, 0.01454", \
+            "0.01431, 0.01459, 0.01466, 0.01467, 0.01468, 0.01468", \
+            "0.0187, 0.01955, 0.02085, 0.02116, 0.02121, 0.02124", \
+            "0.03089, 0.03106, 0.03172, 0.03246, 0.03262, 0.03267" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02292;
-      rise_capacitance : 0.02292;
-      rise_capacitance_range (0.005654, 0.04019);
-      fall_capacitance : 0.02292;
-      fall_capacitance_range (0.005654, 0.04019);
+      capacitance : 0.0229;
+      rise_capacitance : 0.02291;
+      rise_capacitance_range (0.005654, 0.04016);
+      fall_capacitance : 0.02289;
+      fall_capacitance_range (0.005652, 0.04013);
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00159");
+          values ("-0.001591");
         }
         fall_power (scalar) {
-          values ("0.00159");
+          values ("0.001588");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01667;
-      rise_capacitance : 0.01667;
-      rise_capacitance_range (0.01466, 0.01867);
-      fall_capacitance : 0.01667;
-      fall_capacitance_range (0.01467, 0.01867);
+      capacitance : 0.01666;
+      rise_capacitance : 0.01666;
+      rise_capacitance_range (0.01465, 0.01867);
+      fall_capacitance : 0.01666;
+      fall_capacitance_range (0.01466, 0.01865);
     }
   }
 }

@@ -83,44 +83,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04854, 0.07845, 0.1824, 0.4571, 1.074, 2.103", \
-            "0.08035, 0.1103, 0.2139, 0.4877, 1.105, 2.134", \
-            "0.1399, 0.1947, 0.3151, 0.5893, 1.207, 2.236", \
-            "0.2408, 0.3526, 0.6098, 0.9948, 1.614, 2.643", \
-            "0.3061, 0.4634, 0.8329, 1.406, 2.159, 3.187" \
+            "0.05782, 0.09068, 0.1957, 0.4702, 1.088, 2.117", \
+            "0.1103, 0.1605, 0.2811, 0.559, 1.177, 2.206", \
+            "0.2001, 0.2823, 0.4645, 0.7813, 1.409, 2.439", \
+            "0.3883, 0.5285, 0.8687, 1.402, 2.19, 3.282", \
+            "0.5261, 0.7432, 1.212, 1.963, 3.009, 4.28" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02181, 0.05958, 0.2083, 0.6069, 1.504, 2.998", \
-            "0.02628, 0.06035, 0.2084, 0.6071, 1.504, 2.998", \
-            "0.06213, 0.1008, 0.2199, 0.6071, 1.504, 2.998", \
-            "0.1778, 0.2463, 0.4226, 0.7139, 1.509, 2.998", \
-            "0.2977, 0.3943, 0.6436, 1.017, 1.665, 3.011" \
+            "0.02596, 0.06371, 0.2104, 0.6087, 1.505, 3", \
+            "0.05435, 0.0966, 0.2326, 0.6214, 1.517, 3.011", \
+            "0.1391, 0.1926, 0.3372, 0.6923, 1.558, 3.045", \
+            "0.4812, 0.5342, 0.7402, 1.129, 1.906, 3.282", \
+            "0.9382, 0.9799, 1.205, 1.686, 2.498, 3.792" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0434, 0.06758, 0.1437, 0.3423, 0.789, 1.533", \
-            "0.07729, 0.1026, 0.1788, 0.3768, 0.8235, 1.568", \
-            "0.1388, 0.187, 0.2858, 0.4842, 0.9308, 1.675", \
-            "0.2442, 0.3493, 0.5715, 0.8958, 1.358, 2.102", \
-            "0.3122, 0.4644, 0.7948, 1.287, 1.921, 2.672" \
+            "0.0533, 0.08073, 0.16, 0.3589, 0.8058, 1.55", \
+            "0.1007, 0.1437, 0.2466, 0.4562, 0.905, 1.65", \
+            "0.1867, 0.2589, 0.4212, 0.6886, 1.166, 1.918", \
+            "0.3761, 0.5108, 0.8196, 1.293, 1.971, 2.846", \
+            "0.524, 0.7289, 1.167, 1.842, 2.765, 3.848" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01927, 0.04468, 0.1436, 0.4119, 1.016, 2.023", \
-            "0.02571, 0.04683, 0.1439, 0.4121, 1.016, 2.023", \
-            "0.06556, 0.0897, 0.1626, 0.4123, 1.016, 2.023", \
-            "0.1902, 0.2387, 0.361, 0.5518, 1.04, 2.023", \
-            "0.3156, 0.3931, 0.5728, 0.8449, 1.242, 2.073" \
+            "0.02401, 0.05049, 0.1479, 0.4146, 1.019, 2.025", \
+            "0.05276, 0.08561, 0.1836, 0.4376, 1.035, 2.041", \
+            "0.1365, 0.1785, 0.2969, 0.5434, 1.109, 2.095", \
+            "0.4677, 0.5136, 0.6822, 0.9936, 1.556, 2.473", \
+            "0.907, 0.9473, 1.136, 1.526, 2.161, 3.088" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.07537, 0.104, 0.2065, 0.4788, 1.095, 2.119", \
-            "0.1075, 0.1363, 0.2397, 0.5127, 1.127, 2.151", \
-            "0.1598, 0.1888, 0.2921, 0.5663, 1.181, 2.205", \
-            "0.2487, 0.2792, 0.382, 0.6554, 1.27, 2.294", \
-            "0.3092, 0.3424, 0.4452, 0.7181, 1.332, 2.356" \
+            "0.07756, 0.1061, 0.2089, 0.4836, 1.098, 2.123", \
+            "0.1101, 0.1389, 0.2427, 0.5183, 1.133, 2.157", \
+            "0.1701, 0.1993, 0.3023, 0.5751, 1.19, 2.214", \
+            "0.2974, 0.3289, 0.4314, 0.7038, 1.318, 2.342", \
+            "0.3779, 0.4129, 0.5155, 0.7878, 1.402, 2.426" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02145, 0.05943, 0.2083, 0.607, 1.504, 2.998", \
-            "0.02159, 0.05958, 0.2086, 0.6069, 1.504, 2.998", \
-            "0.02275, 0.05983, 0.2083, 0.607, 1.504, 2.998", \
-            "0.02785, 0.06201, 0.2089, 0.6067, 1.504, 2.998", \
-            "0.03407, 0.06543, 0.2095, 0.6069, 1.504, 2.998" \
+            "0.02148, 0.05942, 0.2083, 0.6069, 1.504, 2.998", \
+            "0.02175, 0.05963, 0.2084, 0.6069, 1.504, 2.998", \
+            "0.0232, 0.06003, 0.2085, 0.6069, 1.504, 2.998", \
+            "0.03003, 0.06293, 0.2089, 0.607, 1.504, 2.998", \
+            "0.03771, 0.06712, 0.2098, 0.6072, 1.504, 2.998" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05248, 0.07604, 0.1516, 0.3495, 0.7956, 1.539", \
-            "0.08371, 0.1077, 0.1833, 0.3816, 0.8274, 1.57", \
-            "0.1321, 0.1613, 0.2388, 0.4372, 0.8827, 1.626", \
-            "0.1919, 0.2373, 0.3245, 0.5223, 0.9675, 1.709", \
-            "0.2029, 0.2642, 0.3683, 0.5695, 1.014, 1.756" \
+            "0.0564, 0.08015, 0.1558, 0.3545, 0.8004, 1.543", \
+            "0.09726, 0.1238, 0.2001, 0.3985, 0.8442, 1.587", \
+            "0.169, 0.2082, 0.2905, 0.4877, 0.9327, 1.675", \
+            "0.2205, 0.3018, 0.4353, 0.65, 1.094, 1.834", \
+            "0.1141, 0.1945, 0.359, 0.6142, 1.075, 1.814" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0188, 0.04463, 0.1436, 0.4119, 1.016, 2.023", \
-            "0.02048, 0.0452, 0.1437, 0.412, 1.016, 2.023", \
-            "0.03227, 0.054, 0.1471, 0.4127, 1.016, 2.023", \
-            "0.06485, 0.08494, 0.1619, 0.4181, 1.019, 2.024", \
-            "0.09614, 0.1183, 0.1865, 0.4278, 1.023, 2.026" \
+            "0.01929, 0.04488, 0.1436, 0.4119, 1.016, 2.023", \
+            "0.02547, 0.04921, 0.145, 0.4122, 1.016, 2.023", \
+            "0.04788, 0.06977, 0.1532, 0.4144, 1.016, 2.023", \
+            "0.1131, 0.1469, 0.2228, 0.4419, 1.023, 2.025", \
+            "0.1769, 0.2237, 0.3161, 0.5209, 1.061, 2.036" \
           );
         }
       }
@@ -181,44 +181,44 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04027, 0.04027, 0.04027, 0.04027, 0.04027, 0.04027", \
-            "0.0728, 0.0728, 0.0728, 0.0728, 0.0728, 0.0728", \
-            "0.1316, 0.1316, 0.1316, 0.1316, 0.1316, 0.1316", \
-            "0.2556, 0.2556, 0.2556, 0.2556, 0.2556, 0.2556", \
-            "0.3671, 0.3671, 0.3671, 0.3671, 0.3671, 0.3671" \
+            "0.04605, 0.04605, 0.04605, 0.04605, 0.04605, 0.04605", \
+            "0.08889, 0.08889, 0.08889, 0.08889, 0.08889, 0.08889", \
+            "0.1819, 0.1819, 0.1819, 0.1819, 0.1819, 0.1819", \
+            "0.4693, 0.4693, 0.4693, 0.4693, 0.4693, 0.4693", \
+            "0.7788, 0.7788, 0.7788, 0.7788, 0.7788, 0.7788" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.02083, 0.02083, 0.02083, 0.02083, 0.02083, 0.02083", \
-            "0.04191, 0.04191, 0.04191, 0.04191, 0.04191, 0.04191", \
-            "0.1014, 0.1014, 0.1014, 0.1014, 0.1014, 0.1014", \
-            "0.2653, 0.2653, 0.2653, 0.2653, 0.2653, 0.2653", \
-            "0.4403, 0.4403, 0.4403, 0.4403, 0.4403, 0.4403" \
+            "0.02509, 0.02509, 0.02509, 0.02509, 0.02509, 0.02509", \
+            "0.0571, 0.0571, 0.0571, 0.0571, 0.0571, 0.0571", \
+            "0.1501, 0.1501, 0.1501, 0.1501, 0.1501, 0.1501", \
+            "0.4997, 0.4997, 0.4997, 0.4997, 0.4997, 0.4997", \
+            "0.9463, 0.9463, 0.9463, 0.9463, 0.9463, 0.9463" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0816, 0.0816, 0.0816, 0.0816, 0.0816, 0.0816", \
-            "0.1105, 0.1105, 0.1105, 0.1105, 0.1105, 0.1105", \
-            "0.1598, 0.1598, 0.1598, 0.1598, 0.1598, 0.1598", \
-            "0.2545, 0.2545, 0.2545, 0.2545, 0.2545, 0.2545", \
-            "0.3242, 0.3242, 0.3242, 0.3242, 0.3242, 0.3242" \
+            "0.08471, 0.08471, 0.08471, 0.08471, 0.08471, 0.08471", \
+            "0.1147, 0.1147, 0.1147, 0.1147, 0.1147, 0.1147", \
+            "0.1743, 0.1743, 0.1743, 0.1743, 0.1743, 0.1743", \
+            "0.3194, 0.3194, 0.3194, 0.3194, 0.3194, 0.3194", \
+            "0.4365, 0.4365, 0.4365, 0.4365, 0.4365, 0.4365" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0382, 0.0382, 0.0382, 0.0382, 0.0382, 0.0382", \
-            "0.03908, 0.03908, 0.03908, 0.03908, 0.03908, 0.03908", \
-            "0.04581, 0.04581, 0.04581, 0.04581, 0.04581, 0.04581", \
-            "0.07414, 0.07414, 0.07414, 0.07414, 0.07414, 0.07414", \
-            "0.1027, 0.1027, 0.1027, 0.1027, 0.1027, 0.1027" \
+            "0.03836, 0.03836, 0.03836, 0.03836, 0.03836, 0.03836", \
+            "0.04023, 0.04023, 0.04023, 0.04023, 0.04023, 0.04023", \
+            "0.0521, 0.0521, 0.0521, 0.0521, 0.0521, 0.0521", \
+            "0.101, 0.101, 0.101, 0.101, 0.101, 0.101", \
+            "0.1484, 0.1484, 0.1484, 0.1484, 0.1484, 0.1484" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03953, 0.04118, 0.0426, 0.04291, 0.04283, 0.04284", \
-            "0.03952, 0.0399, 0.04155, 0.04204, 0.0426, 0.04273", \
-            "0.04515, 0.04214, 0.04126, 0.04204, 0.04279, 0.04314", \
-            "0.07386, 0.06248, 0.05211, 0.04642, 0.04425, 0.0437", \
-            "0.1113, 0.09556, 0.07499, 0.06024, 0.05147, 0.04759" \
+            "0.03969, 0.04122, 0.04278, 0.04336, 0.0429, 0.04313", \
+            "0.04076, 0.04039, 0.04153, 0.04265, 0.04312, 0.04329", \
+            "0.04783, 0.04289, 0.04231, 0.0423, 0.0428, 0.04312", \
+            "0.1184, 0.09312, 0.06068, 0.05211, 0.04715, 0.04517", \
+            "0.2348, 0.2006, 0.1283, 0.08163, 0.06248, 0.0538" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.01951, -0.0181, -0.01686, -0.01637, -0.01594, -0.01589", \
-            "-0.01937, -0.01947, -0.01777, -0.0166, -0.01625, -0.01611", \
-            "-0.01108, -0.01619, -0.01767, -0.01715, -0.01669, -0.01648", \
-            "0.02003, 0.007186, -0.005985, -0.01231, -0.01471, -0.01549", \
-            "0.05763, 0.04161, 0.01755, 0.001299, -0.007563, -0.01147" \
+            "-0.01879, -0.01793, -0.01669, -0.01624, -0.01622, -0.01617", \
+            "-0.01243, -0.01804, -0.01753, -0.01654, -0.01625, -0.01614", \
+            "0.01009, -0.006498, -0.01586, -0.01665, -0.0165, -0.01639", \
+            "0.09078, 0.06389, 0.01787, -0.00478, -0.01177, -0.01394", \
+            "0.1964, 0.1633, 0.08789, 0.02741, 0.003453, -0.005472" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05132, 0.05127, 0.05118, 0.05092, 0.05141, 0.05143", \
-            "0.05125, 0.05119, 0.05054, 0.05084, 0.05082, 0.05084", \
-            "0.05326, 0.05324, 0.05276, 0.05182, 0.0518, 0.05179", \
-            "0.06392, 0.0639, 0.06405, 0.06341, 0.0634, 0.06339", \
-            "0.07922, 0.0792, 0.07934, 0.07907, 0.07905, 0.07905" \
+            "0.05151, 0.05146, 0.05144, 0.05237, 0.05153, 0.0515", \
+            "0.05118, 0.05115, 0.05143, 0.05164, 0.05165, 0.05166", \
+            "0.05293, 0.05301, 0.05236, 0.05278, 0.05278, 0.05168", \
+            "0.06476, 0.06519, 0.06556, 0.06619, 0.06618, 0.06617", \
+            "0.08387, 0.08417, 0.08481, 0.08536, 0.08535, 0.08533" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01871, 0.01873, 0.01872, 0.01843, 0.01874, 0.01874", \
-            "0.01813, 0.0182, 0.01837, 0.01809, 0.01809, 0.0181", \
-            "0.01916, 0.01925, 0.01931, 0.01933, 0.01933, 0.01933", \
-            "0.02712, 0.02709, 0.02708, 0.02705, 0.02705, 0.02705", \
-            "0.03955, 0.0392, 0.03904, 0.03899, 0.03898, 0.03897" \
+            "0.01877, 0.0188, 0.01879, 0.0188, 0.01876, 0.01876", \
+            "0.01804, 0.01811, 0.01814, 0.01851, 0.01852, 0.01853", \
+            "0.01939, 0.02002, 0.02031, 0.02037, 0.02038, 0.02039", \
+            "0.03686, 0.03718, 0.03869, 0.03982, 0.03999, 0.04005", \
+            "0.06655, 0.06651, 0.0667, 0.06754, 0.06803, 0.06809" \
           );
         }
       }
@@ -276,28 +276,28 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.02358;
-      rise_capacitance : 0.02358;
-      rise_capacitance_range (0.005498, 0.04167);
-      fall_capacitance : 0.02358;
-      fall_capacitance_range (0.005498, 0.04166);
+      capacitance : 0.02353;
+      rise_capacitance : 0.02353;
+      rise_capacitance_range (0.005497, 0.04157);
+      fall_capacitance : 0.02352;
+      fall_capacitance_range (0.005496, 0.04155);
       internal_power () {
         rise_power (scalar) {
           values ("-0.001789");
         }
         fall_power (scalar) {
-          values ("0.001788");
+          values ("0.001787");
         }
       }
     }
     pin (TE_B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.01738;
-      rise_capacitance : 0.01738;
-      rise_capacitance_range (0.01523, 0.01953);
-      fall_capacitance : 0.01738;
-      fall_capacitance_range (0.01523, 0.01953);
+      capacitance : 0.01741;
+      rise_capacitance : 0.0174;
+      rise_capacitance_range (0.01529, 0.01951);
+      fall_capacitance : 0.01742;
+      fall_capacitance_range (0.01526, 0.01957);
     }
   }
 }

@@ -13,7 +13,7 @@ Tunable delay cell, 3 current-starved inverters and an output inverter; stage cu
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 3.00 / 2.89 |
+| A | input | 2.99 / 2.89 |
 | X | output | - |
 | VBN | analog input (bias, a routed net of its own, never a rail, from flintmux_dlybias_1) | - |
 | VBP | analog input (bias, a routed net of its own, never a rail, from flintmux_dlybias_1) | - |
@@ -40,7 +40,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 768.3 / 725.2 | 116.7 / 97.5 | 1469.5 / 1374.3 |
+| A -> X | combinational | 771.4 / 726.8 | 116.7 / 97.5 | 1475.1 / 1377.9 |
 
 ## Power
 
@@ -64,7 +64,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dlyt_1 | 21.77 | A -> X | 768.3 / 725.2 | 3.00 |
+| flintmux_dlyt_1 | 21.77 | A -> X | 771.4 / 726.8 | 2.99 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

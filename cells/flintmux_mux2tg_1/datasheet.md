@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 119.4 / 117.9 | 6.61 / 7.41 (19.8 / 22.2) | 179.2 / 179.7 | 2.97 / 3.43 (8.9 / 10.3) |
-| A1 -> X | 122.7 / 114.5 | 6.82 / 7.00 (20.5 / 21.0) | 185.2 / 173.1 | 3.06 / 3.38 (9.2 / 10.1) |
-| S -> X | 156.0 / 159.4 | 9.75 / 8.86 (29.2 / 26.6) | 238.1 / 244.4 | 4.04 / 4.00 (12.1 / 12.0) |
+| A0 -> X | 146.9 / 145.0 | 9.98 / 10.17 (29.9 / 30.5) | 212.4 / 208.7 | 4.13 / 4.12 (12.4 / 12.4) |
+| A1 -> X | 150.8 / 142.0 | 9.99 / 10.04 (30.0 / 30.1) | 218.8 / 202.8 | 4.13 / 4.17 (12.4 / 12.5) |
+| S -> X | 164.1 / 164.6 | 9.98 / 10.15 (29.9 / 30.4) | 248.5 / 250.0 | 4.21 / 4.24 (12.6 / 12.7) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

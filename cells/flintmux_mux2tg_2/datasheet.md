@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 131.6 / 133.8 | 6.86 / 7.42 (20.6 / 22.3) | 198.6 / 203.4 | 3.59 / 3.45 (10.8 / 10.3) |
-| A1 -> X | 135.4 / 130.7 | 7.16 / 7.19 (21.5 / 21.6) | 204.9 / 196.9 | 3.81 / 3.28 (11.4 / 9.8) |
-| S -> X | 168.9 / 175.5 | 10.02 / 8.92 (30.0 / 26.8) | 257.5 / 268.3 | 4.39 / 4.11 (13.2 / 12.3) |
+| A0 -> X | 163.2 / 164.4 | 11.90 / 11.85 (35.7 / 35.5) | 235.0 / 234.4 | 4.45 / 4.02 (13.4 / 12.1) |
+| A1 -> X | 167.4 / 161.2 | 11.93 / 11.64 (35.8 / 34.9) | 242.0 / 228.3 | 4.81 / 4.04 (14.4 / 12.1) |
+| S -> X | 177.0 / 181.7 | 11.79 / 11.71 (35.4 / 35.1) | 267.9 / 274.3 | 4.32 / 4.18 (13.0 / 12.5) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 40 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 141.8 / 146.6 | 8.48 / 9.18 (25.4 / 27.5) | 212.7 / 220.5 | 3.43 / 3.03 (10.3 / 9.1) |
-| A1 -> X | 144.9 / 141.8 | 8.74 / 8.77 (26.2 / 26.3) | 218.5 / 211.7 | 3.08 / 2.80 (9.2 / 8.4) |
-| S -> X | 180.1 / 188.8 | 11.76 / 10.88 (35.3 / 32.7) | 273.2 / 285.0 | 3.58 / 3.76 (10.7 / 11.3) |
+| A0 -> X | 176.2 / 180.7 | 13.34 / 13.89 (40.0 / 41.7) | 252.3 / 255.2 | 4.06 / 3.55 (12.2 / 10.7) |
+| A1 -> X | 179.8 / 176.4 | 13.50 / 13.59 (40.5 / 40.8) | 258.6 / 247.4 | 4.21 / 3.45 (12.6 / 10.4) |
+| S -> X | 188.3 / 194.1 | 13.23 / 13.28 (39.7 / 39.8) | 283.0 / 291.4 | 4.32 / 3.73 (13.0 / 11.2) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

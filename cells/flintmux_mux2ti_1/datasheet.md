@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 139.7 / 156.3 | 9.42 / 8.11 (28.3 / 24.3) | 214.6 / 238.3 | 4.80 / 4.42 (14.4 / 13.3) |
-| A1 -> X | 137.5 / 159.1 | 9.14 / 8.17 (27.4 / 24.5) | 211.2 / 243.8 | 5.00 / 4.99 (15.0 / 15.0) |
-| S -> X | 116.5 / 129.6 | 6.75 / 7.37 (20.2 / 22.1) | 177.1 / 197.5 | 4.05 / 3.93 (12.1 / 11.8) |
+| A0 -> X | 149.3 / 163.8 | 11.23 / 9.83 (33.7 / 29.5) | 224.9 / 244.8 | 4.92 / 4.39 (14.7 / 13.2) |
+| A1 -> X | 148.1 / 166.6 | 11.01 / 9.96 (33.0 / 29.9) | 222.3 / 250.4 | 4.86 / 4.67 (14.6 / 14.0) |
+| S -> X | 132.1 / 141.3 | 8.87 / 9.92 (26.6 / 29.8) | 193.7 / 208.1 | 4.16 / 4.07 (12.5 / 12.2) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 164.7 / 192.0 | 12.30 / 10.30 (36.9 / 30.9) | 255.2 / 291.0 | 5.95 / 5.01 (17.9 / 15.0) |
-| A1 -> X | 162.3 / 195.0 | 12.01 / 10.65 (36.0 / 31.9) | 250.9 / 297.0 | 5.52 / 5.00 (16.6 / 15.0) |
-| S -> X | 141.6 / 163.0 | 9.45 / 9.77 (28.3 / 29.3) | 217.4 / 247.2 | 4.65 / 3.92 (14.0 / 11.8) |
+| A0 -> X | 174.8 / 199.3 | 13.94 / 11.76 (41.8 / 35.3) | 265.6 / 297.8 | 6.12 / 4.94 (18.4 / 14.8) |
+| A1 -> X | 172.9 / 202.0 | 13.12 / 11.92 (39.4 / 35.8) | 262.1 / 302.9 | 6.11 / 5.25 (18.3 / 15.8) |
+| S -> X | 158.7 / 175.2 | 10.84 / 12.15 (32.5 / 36.4) | 234.4 / 258.2 | 5.57 / 4.24 (16.7 / 12.7) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

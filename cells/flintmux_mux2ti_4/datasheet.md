@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 40 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 216.2 / 262.6 | 17.47 / 15.65 (52.4 / 47.0) | 335.2 / 398.4 | 7.86 / 6.79 (23.6 / 20.4) |
-| A1 -> X | 214.2 / 266.3 | 17.47 / 15.28 (52.4 / 45.8) | 330.7 / 403.5 | 7.30 / 6.93 (21.9 / 20.8) |
-| S -> X | 193.6 / 233.6 | 14.93 / 14.50 (44.8 / 43.5) | 297.8 / 353.8 | 6.68 / 6.10 (20.0 / 18.3) |
+| A0 -> X | 225.8 / 269.7 | 19.48 / 17.15 (58.4 / 51.4) | 345.7 / 403.9 | 7.88 / 6.27 (23.7 / 18.8) |
+| A1 -> X | 224.4 / 272.5 | 19.18 / 17.14 (57.5 / 51.4) | 342.6 / 409.2 | 7.75 / 7.27 (23.2 / 21.8) |
+| S -> X | 210.9 / 245.7 | 16.83 / 16.66 (50.5 / 50.0) | 315.6 / 363.3 | 7.40 / 5.72 (22.2 / 17.2) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

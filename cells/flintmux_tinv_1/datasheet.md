@@ -16,7 +16,7 @@ Tri-state inverter, low-active enable TE_B, drive 1.
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
 | A | input | 3.06 / 2.98 |
-| TE_B | input | 5.24 / 5.01 |
+| TE_B | input | 5.25 / 5.00 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 120.6 / 89.5 | 122.9 / 79.2 | 181.2 / 136.5 |
-| TE_B -> Y | three_state_enable | 115.2 / 111.6 | 122.8 / 78.2 | 171.4 / 172.3 |
-| TE_B -> Y | three_state_disable | 48.9 / 23.5 | 26.7 / 48.2 | 69.9 / 33.1 |
+| A -> Y | combinational | 128.5 / 100.2 | 130.9 / 90.2 | 189.8 / 148.5 |
+| TE_B -> Y | three_state_enable | 124.4 / 117.1 | 126.3 / 78.5 | 180.6 / 179.0 |
+| TE_B -> Y | three_state_disable | 51.1 / 23.0 | 28.8 / 42.2 | 73.7 / 33.6 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 9.07 | A -> Y | 120.6 / 89.5 | 3.06 |
+| flintmux_tinv_1 | 9.07 | A -> Y | 128.5 / 100.2 | 3.06 |
 | sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 9.07 | 122.5 | 1112 | 0.95 |
+| flintmux_tinv_1 | 9.07 | 139.6 | 1266 | 1.08 |
 | sg13g2_einvn_2 | 16.33 | 71.5 | 1168 | 1.00 |
 | sg13g2_einvn_4 | 23.59 | 54.8 | 1293 | 1.11 |
 | sg13g2_einvn_8 | 39.92 | 46.5 | 1854 | 1.59 |

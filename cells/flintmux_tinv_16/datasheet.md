@@ -15,8 +15,8 @@ Tri-state inverter, low-active enable TE_B, drive 16.
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| A | input | 23.58 / 22.92 |
-| TE_B | input | 17.38 / 16.67 |
+| A | input | 23.53 / 22.90 |
+| TE_B | input | 17.41 / 16.66 |
 | Y | output, tri-state | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 58.5 / 54.7 | 20.2 / 19.6 | 82.4 / 75.8 |
-| TE_B -> Y | three_state_enable | 85.6 / 62.8 | 17.9 / 17.1 | 124.2 / 88.9 |
-| TE_B -> Y | three_state_disable | 53.4 / 93.2 | 29.3 / 38.6 | 72.4 / 132.3 |
+| A -> Y | combinational | 75.2 / 69.2 | 33.7 / 32.9 | 102.0 / 94.4 |
+| TE_B -> Y | three_state_enable | 88.0 / 70.5 | 18.0 / 19.4 | 127.9 / 98.1 |
+| TE_B -> Y | three_state_disable | 63.3 / 96.8 | 38.0 / 39.1 | 83.7 / 137.6 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 30.84 | A -> Y | 58.5 / 54.7 | 23.58 |
+| flintmux_tinv_16 | 30.84 | A -> Y | 75.2 / 69.2 | 23.53 |
 | sg13g2_einvn_8 | 39.92 | A -> Z | 23.8 / 16.3 | 15.75 |
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 30.84 | 137.7 | 4249 | 0.67 |
+| flintmux_tinv_16 | 30.84 | 191.4 | 5903 | 0.94 |
 | sg13g2_einvn_2 | 16.33 | 466.3 | 7614 | 1.21 |
 | sg13g2_einvn_4 | 23.59 | 267.5 | 6310 | 1.00 |
 | sg13g2_einvn_8 | 39.92 | 163.5 | 6526 | 1.03 |
