@@ -2,9 +2,8 @@
 
 * D0 and D1 swapped (the pin labels traded: the mistake a layout edit makes)
   is caught by the extracted simulation against the Verilog model;
-* the node between latch 0 and the mux cut (the rightmost Via1 of the net the
-  generator names ``latch_to_mux``: l0 into latch 0's output inverter, which drives
-  the mux) is caught the same way.
+* the node between latch 0 and the mux cut (the Via1 that joins l0b to the
+  mux leg's input removed) is caught the same way.
 Both run at typ on every drive of the serialiser.
 """
 from __future__ import annotations
@@ -45,8 +44,7 @@ def test_d0_d1_swapped_is_caught(name, gds):
 def test_latch_to_mux_node_cut_is_caught(name, gds):
     spec = CELLS[name]
     cell = spec.draw()
-    net = cell.latch_to_mux             # the generator names the latch-to-mux net
-    x, y = max(cell.vias[net])          # its rightmost via: into the mux side
+    x, y = max(cell.vias["l0b"])        # rightmost l0b via: the mux transmission gate's input
     bad = DMG / f"{name}_cut.gds"
     remove_via(gds[name], name, bad, x, y)
     assert _sim_fails(spec, bad, f"{name}_cut"), "cut latch-to-mux node passed the Verilog comparison"

@@ -16,7 +16,7 @@ from flintmux.layout.generators.tinv import tinv
 from flintmux.layout.generators.tbufnn import tbufnn
 from flintmux.layout.generators.tinvtg import tinvtg
 from flintmux.layout.generators.tristate import tristate
-from flintmux.layout.generators.sermux_tg import sermux_tg
+from flintmux.layout.generators.mux import SERMUX_X2, sermux
 from flintmux.layout.generators.mux2ti import mux2ti
 from flintmux.layout.generators.mux2tg import mux2tg1
 from flintmux.layout.generators.dly import dly
@@ -134,10 +134,7 @@ CELLS: dict[str, CellSpec] = {c.name: c for c in [
                function={"X": "(!S&A0) | (S&A1)"}, kit_peer=(f"sg13g2_mux2_{min(d, 2)}",))
       for d, p in ((1, {}), (2, dict(nf=2)),
                    (4, dict(nf=4, k1=2, out=dict(wn=0.74, wp=1.12, wn1=0.64, wp1=0.88))))],
-    # issue 12 (sermux2): the hand-placed t6 serialiser (generators/sermux_tg.py); the x2 has
-    # three output fingers (reports/eye.md: it wins at 40 fF)
-    *[CellSpec(f"flintmux_sermux_{d}", sermux_tg, dict(sizes={"nf": 3} if d == 2 else None),
-               ("D0", "D1", "CK"), ("Y",),
+    *[CellSpec(f"flintmux_sermux_{d}", sermux, dict(sizes=SERMUX_X2 if d == 2 else {}), ("D0", "D1", "CK"), ("Y",),
                sequential={"clock": "CK", "rise": "D0", "fall": "D1"},
                kit_peer=("sg13g2_dlhq_1", "sg13g2_mux2_1"))
       for d in (1, 2)],

@@ -218,7 +218,7 @@ Liberty per corner in `lib/`. The cells of this table are row cells (CoreSite), 
 | flintmux_tbuf_1, _4, _16 | Y = A if TE_B=0 else Z (x4/x16: NAND/NOR pre-drivers, unstacked output pair) | generators/tristate.py (x1), tbufnn.py (x4 one-finger pre-drivers, x16 two-finger) |
 | flintmux_mux2ti_1, _2, _4 | X = S ? A1 : A0, clocked-inverter style (data gate at the rail, split select gates; one diffusion strip) | generators/mux2ti.py (compact, hand-placed) |
 | flintmux_mux2tg_1, _2, _4 | X = S ? A1 : A0, transmission-gate style (TG first, two-inverter output; x2/x4 add output fingers, the x4 a two-finger first inverter) | generators/mux2tg.py (compact, hand-placed) |
-| flintmux_sermux_1, _2 | half-rate 2:1 serialiser: CK=1 Y=D0 (taken at CK rise), CK=0 Y=D1 (at CK fall) | generators/sermux_tg.py (hand-placed, issue 12) |
+| flintmux_sermux_1, _2 | half-rate 2:1 serialiser: CK=1 Y=D0 (taken at CK rise), CK=0 Y=D1 (at CK fall) | generators/mux.py (blocks) |
 | flintmux_dly2_1, _dly4_1, _dly8_1 | X = A after 2 / 4 / 8 inverters (long-L inner stages; 366 / 752 / 1035 ps typ at 10 fF, extracted) | generators/dly.py (blocks.inv with a gate length) |
 | flintmux_dlyt_1 | X = A after 3 current-starved inverters and an output inverter; analog inputs VBN / VBP set the delay (557 .. 2829 ps typ over VCTRL = 1.00 .. 0.40 VDD, extracted) | generators/dlyt.py |
 | flintmux_dlybias_1 | bias for flintmux_dlyt_1: analog VCTRL -> VBN, VBP (no logic; a DC test instead of the Verilog comparison) | generators/dlyt.py |
@@ -419,8 +419,8 @@ and its wiring budget (`python -m bench.sermux_wiring`, reports/sermux_wiring.md
 nets' capacitance costs the rate, and the rate at every wiring capacitor scaled x0.5 / x0.4 / x0),
 the serialiser topology study (`python -m bench.sermux_alt`, candidate CDLs in `bench/sermux_alt/`,
 reports/sermux_sizing.md section 4: other topologies at schematic level and drawn from the stage blocks;
-section 5: the hand-placed t6, `--variant tg`, which is the library serialiser now; the sizing sweep and
-the wiring budget above still draw the earlier block-composed cell, generators/mux.py),
+section 5: the hand-placed t6, `--variant tg`, generators/sermux_tg.py, a study beside the library
+cell: faster and leaner but a heavier CK pin),
 the Liberty in context (`python -m bench.in_context`, reports/liberty_in_context.md: cells
 behind a real kit inverter against their Liberty at the pin slew it produces, ours and the
 kit's), and where the characterization time goes (reports/char_speed.md).
