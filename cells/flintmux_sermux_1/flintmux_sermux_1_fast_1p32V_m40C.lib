@@ -56,39 +56,39 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 88.9056;
+    area : 146.9664;
     cell_footprint : "sermux";
-    cell_leakage_power : 1331;
+    cell_leakage_power : 3674;
     leakage_power () {
-      value : 1733;
+      value : 4262;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1374;
+      value : 3326;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 1436;
+      value : 4150;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1103;
+      value : 3226;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 1661;
+      value : 4162;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1181;
+      value : 3215;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 1305;
+      value : 3992;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 851.7;
+      value : 3056;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1009, 0.1064, 0.1219, 0.1578, 0.2369, 0.3693", \
-            "0.1267, 0.1322, 0.1476, 0.1837, 0.2638, 0.3982", \
-            "0.1678, 0.1733, 0.1888, 0.2248, 0.3043, 0.4374", \
-            "0.2297, 0.2354, 0.251, 0.287, 0.3663, 0.4981", \
-            "0.2211, 0.227, 0.2428, 0.2788, 0.3581, 0.4903" \
+            "0.1328, 0.1407, 0.1622, 0.2085, 0.3071, 0.4707", \
+            "0.1679, 0.1759, 0.1975, 0.244, 0.3432, 0.508", \
+            "0.2398, 0.2478, 0.2694, 0.3159, 0.4148, 0.5792", \
+            "0.4256, 0.4337, 0.4554, 0.5018, 0.6006, 0.765", \
+            "0.5908, 0.5992, 0.6211, 0.6676, 0.7663, 0.9295" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01298, 0.01732, 0.03453, 0.08431, 0.1992, 0.3913", \
-            "0.01279, 0.01724, 0.03449, 0.08432, 0.1994, 0.3916", \
-            "0.01304, 0.01745, 0.03462, 0.08432, 0.1992, 0.3915", \
-            "0.01382, 0.01817, 0.03504, 0.08447, 0.1995, 0.3916", \
-            "0.01477, 0.0191, 0.03554, 0.08467, 0.1995, 0.3916" \
+            "0.0197, 0.02577, 0.04721, 0.1072, 0.248, 0.4855", \
+            "0.01971, 0.02586, 0.04734, 0.1073, 0.2484, 0.4859", \
+            "0.01992, 0.02606, 0.04749, 0.1075, 0.2484, 0.4859", \
+            "0.02074, 0.02679, 0.04795, 0.1075, 0.2484, 0.4858", \
+            "0.02214, 0.02804, 0.04875, 0.1079, 0.2484, 0.4857" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.101, 0.1064, 0.1209, 0.1521, 0.2185, 0.3293", \
-            "0.1431, 0.1486, 0.1633, 0.1944, 0.2614, 0.3734", \
-            "0.2242, 0.2302, 0.2455, 0.2771, 0.3436, 0.4532", \
-            "0.3974, 0.4055, 0.4252, 0.4596, 0.5267, 0.6365", \
-            "0.5077, 0.5171, 0.5409, 0.5798, 0.6481, 0.7581" \
+            "0.1325, 0.1399, 0.1586, 0.1942, 0.2631, 0.3745", \
+            "0.1679, 0.1752, 0.1941, 0.2298, 0.2993, 0.4109", \
+            "0.2396, 0.2469, 0.2657, 0.3014, 0.3706, 0.4818", \
+            "0.4217, 0.429, 0.4478, 0.4835, 0.5527, 0.6648", \
+            "0.5819, 0.5891, 0.6077, 0.6433, 0.7124, 0.8232" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01263, 0.01656, 0.03062, 0.06942, 0.1601, 0.3125", \
-            "0.0131, 0.01707, 0.03104, 0.06974, 0.1603, 0.3128", \
-            "0.01598, 0.01977, 0.0329, 0.07053, 0.1604, 0.3129", \
-            "0.02712, 0.03135, 0.04354, 0.07676, 0.163, 0.3139", \
-            "0.03666, 0.04147, 0.05482, 0.0854, 0.167, 0.3153" \
+            "0.01909, 0.02397, 0.03938, 0.07768, 0.1657, 0.3167", \
+            "0.01909, 0.024, 0.03948, 0.07787, 0.166, 0.3167", \
+            "0.0191, 0.02402, 0.03949, 0.07784, 0.166, 0.3171", \
+            "0.01903, 0.02395, 0.03946, 0.078, 0.1662, 0.3168", \
+            "0.0188, 0.02368, 0.03922, 0.07777, 0.1662, 0.3172" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1043, 0.1098, 0.1252, 0.1612, 0.2402, 0.3721", \
-            "0.1465, 0.1522, 0.1677, 0.2038, 0.2832, 0.4155", \
-            "0.2332, 0.2395, 0.2557, 0.2917, 0.3707, 0.5021", \
-            "0.4287, 0.4374, 0.4587, 0.4968, 0.5756, 0.7059", \
-            "0.5668, 0.5771, 0.6033, 0.6465, 0.7259, 0.8569" \
+            "0.1325, 0.1402, 0.1613, 0.2072, 0.3057, 0.4698", \
+            "0.166, 0.1737, 0.1948, 0.2409, 0.3406, 0.5076", \
+            "0.2335, 0.2412, 0.2623, 0.3083, 0.4071, 0.5727", \
+            "0.3814, 0.3891, 0.4101, 0.4562, 0.5549, 0.7188", \
+            "0.4206, 0.4282, 0.4493, 0.4952, 0.594, 0.7586" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01308, 0.01744, 0.03457, 0.08431, 0.1992, 0.3913", \
-            "0.01363, 0.01803, 0.03494, 0.08449, 0.1994, 0.3916", \
-            "0.01648, 0.02068, 0.0365, 0.08499, 0.1996, 0.3916", \
-            "0.0279, 0.03304, 0.04756, 0.08975, 0.2007, 0.3922", \
-            "0.03787, 0.04381, 0.06033, 0.09857, 0.2039, 0.3929" \
+            "0.01833, 0.02442, 0.04615, 0.1067, 0.248, 0.4855", \
+            "0.01834, 0.02447, 0.0462, 0.1068, 0.2482, 0.4858", \
+            "0.01831, 0.02447, 0.04621, 0.1068, 0.2482, 0.4858", \
+            "0.01835, 0.0245, 0.04625, 0.1068, 0.2482, 0.4856", \
+            "0.01832, 0.0245, 0.04624, 0.1067, 0.2482, 0.4858" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.104, 0.1094, 0.1239, 0.155, 0.2215, 0.3325", \
-            "0.135, 0.1404, 0.1549, 0.1862, 0.2534, 0.367", \
-            "0.1912, 0.1966, 0.2112, 0.2424, 0.3093, 0.4204", \
-            "0.3445, 0.3501, 0.3647, 0.396, 0.4626, 0.5735", \
-            "0.5104, 0.5161, 0.5311, 0.5625, 0.6291, 0.7393" \
+            "0.1363, 0.1438, 0.1627, 0.1984, 0.2671, 0.3787", \
+            "0.1697, 0.1772, 0.1962, 0.2319, 0.3018, 0.4154", \
+            "0.2373, 0.2448, 0.2638, 0.2996, 0.3686, 0.4807", \
+            "0.3872, 0.3947, 0.4138, 0.4497, 0.5187, 0.6302", \
+            "0.4298, 0.4375, 0.4567, 0.4927, 0.5618, 0.6735" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01248, 0.01643, 0.03054, 0.0694, 0.16, 0.3126", \
-            "0.01241, 0.01642, 0.03057, 0.06952, 0.1601, 0.3127", \
-            "0.01256, 0.01658, 0.03068, 0.06954, 0.1601, 0.3129", \
-            "0.01333, 0.01727, 0.03118, 0.06964, 0.1603, 0.3128", \
-            "0.01441, 0.01826, 0.03184, 0.06996, 0.1602, 0.3127" \
+            "0.01984, 0.02465, 0.03985, 0.07789, 0.1658, 0.3167", \
+            "0.01985, 0.0247, 0.03996, 0.07812, 0.166, 0.317", \
+            "0.02, 0.02487, 0.04011, 0.07819, 0.1661, 0.3169", \
+            "0.02047, 0.02532, 0.04046, 0.07826, 0.166, 0.3172", \
+            "0.02153, 0.02628, 0.04114, 0.07861, 0.1664, 0.3173" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0478, 0.04794, 0.04846, 0.04905, 0.04944, 0.04933", \
-            "0.04694, 0.0471, 0.04761, 0.04819, 0.04861, 0.04864", \
-            "0.05611, 0.05633, 0.05703, 0.05775, 0.0582, 0.05893", \
-            "0.1134, 0.1135, 0.1144, 0.1164, 0.1184, 0.1186", \
-            "0.2031, 0.2029, 0.2031, 0.2043, 0.2063, 0.2085" \
+            "0.1767, 0.1767, 0.1772, 0.1779, 0.1784, 0.1781", \
+            "0.1745, 0.1746, 0.175, 0.1757, 0.1781, 0.1804", \
+            "0.1952, 0.1953, 0.1959, 0.1967, 0.1977, 0.1955", \
+            "0.35, 0.3504, 0.3517, 0.3539, 0.3556, 0.3567", \
+            "0.5825, 0.5827, 0.5837, 0.5856, 0.588, 0.5901" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04191, 0.04213, 0.04276, 0.04336, 0.04367, 0.04329", \
-            "0.0412, 0.04143, 0.04206, 0.04266, 0.04317, 0.04284", \
-            "0.05118, 0.05139, 0.05206, 0.05272, 0.05309, 0.0532", \
-            "0.1102, 0.1102, 0.1109, 0.1125, 0.1141, 0.1142", \
-            "0.2, 0.1997, 0.1998, 0.2008, 0.2025, 0.2036" \
+            "0.1804, 0.1804, 0.181, 0.1817, 0.1821, 0.1814", \
+            "0.1782, 0.1783, 0.1789, 0.1795, 0.1818, 0.1836", \
+            "0.1989, 0.1991, 0.1998, 0.2005, 0.2013, 0.1981", \
+            "0.3536, 0.354, 0.3554, 0.3576, 0.3592, 0.3601", \
+            "0.586, 0.5862, 0.5872, 0.5892, 0.5916, 0.5925" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006482;
-      rise_capacitance : 0.006554;
-      rise_capacitance_range (0.005835, 0.00726);
-      fall_capacitance : 0.00641;
-      fall_capacitance_range (0.0057, 0.007117);
+      capacitance : 0.006088;
+      rise_capacitance : 0.006091;
+      rise_capacitance_range (0.006088, 0.006093);
+      fall_capacitance : 0.006084;
+      fall_capacitance_range (0.006082, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05123, 0.03463, 0.08976", \
-            "0.1404, 0.0894, 0.08136", \
-            "0.2874, 0.1786, 0.1292" \
+            "0.07802, -0.01624, -0.1673", \
+            "0.1917, 0.0959, -0.05814", \
+            "0.403, 0.3036, 0.1453" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08972, 0.1614, 0.2644", \
-            "0.1784, 0.2269, 0.3164", \
-            "0.3424, 0.4014, 0.4864" \
+            "0.05274, -0.05742, -0.2418", \
+            "0.1602, 0.04691, -0.1376", \
+            "0.3418, 0.2234, 0.03732" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01331, 0.0177, 0.09875", \
-            "-0.05723, -0.02183, 0.08058", \
-            "-0.09376, -0.06593, 0.02581" \
+            "-0.03902, 0.04034, 0.1856", \
+            "-0.1493, -0.06972, 0.07696", \
+            "-0.3438, -0.2668, -0.1203" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05078, -0.1102, -0.1268", \
-            "-0.1112, -0.162, -0.1702", \
-            "-0.2077, -0.3215, -0.3328" \
+            "-0.008763, 0.08858, 0.2655", \
+            "-0.1099, -0.01407, 0.1625", \
+            "-0.2692, -0.1754, 0.00033" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006484;
-      rise_capacitance : 0.006555;
-      rise_capacitance_range (0.005839, 0.007259);
-      fall_capacitance : 0.006412;
-      fall_capacitance_range (0.005703, 0.00712);
+      capacitance : 0.006087;
+      rise_capacitance : 0.006089;
+      rise_capacitance_range (0.006086, 0.006093);
+      fall_capacitance : 0.006085;
+      fall_capacitance_range (0.006083, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07032, 0.1457, 0.2708", \
-            "0.1647, 0.2156, 0.3235", \
-            "0.3303, 0.4023, 0.5102" \
+            "0.05243, -0.04694, -0.1942", \
+            "0.1641, 0.06263, -0.0847", \
+            "0.3777, 0.2721, 0.1224" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.06433, 0.04514, 0.09952", \
-            "0.1464, 0.08969, 0.0732", \
-            "0.2908, 0.1688, 0.1162" \
+            "0.0599, -0.02492, -0.1397", \
+            "0.1671, 0.08067, -0.03769", \
+            "0.3458, 0.2541, 0.1307" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04207, -0.1043, -0.1057", \
-            "-0.1074, -0.1628, -0.1478", \
-            "-0.2098, -0.337, -0.3029" \
+            "-0.01048, 0.07882, 0.2191", \
+            "-0.1182, -0.02906, 0.1101", \
+            "-0.3132, -0.2257, -0.08975" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.02232, 0.002802, 0.04142", \
-            "-0.0695, -0.03975, 0.00313", \
-            "-0.1178, -0.08557, -0.01525" \
+            "-0.03497, 0.04387, 0.1548", \
+            "-0.1371, -0.05866, 0.05448", \
+            "-0.298, -0.2199, -0.1063" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.0398;
-      rise_capacitance : 0.03995;
-      rise_capacitance_range (0.0382, 0.04243);
-      fall_capacitance : 0.03966;
-      fall_capacitance_range (0.03693, 0.0424);
+      capacitance : 0.0273;
+      rise_capacitance : 0.02731;
+      rise_capacitance_range (0.02731, 0.02731);
+      fall_capacitance : 0.02729;
+      fall_capacitance_range (0.02729, 0.0273);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,39 +56,39 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 88.9056;
+    area : 146.9664;
     cell_footprint : "sermux";
-    cell_leakage_power : 4223;
+    cell_leakage_power : 10360;
     leakage_power () {
-      value : 4029;
+      value : 10380;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 4620;
+      value : 9292;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 3626;
+      value : 11160;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 5201;
+      value : 9943;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 4616;
+      value : 11030;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 4222;
+      value : 10080;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 3442;
+      value : 11040;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 4031;
+      value : 9960;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2401, 0.2528, 0.2893, 0.3772, 0.5722, 0.8959", \
-            "0.2803, 0.293, 0.3296, 0.418, 0.6142, 0.9374", \
-            "0.3593, 0.372, 0.4085, 0.4968, 0.6921, 1.016", \
-            "0.5398, 0.5527, 0.5894, 0.6775, 0.8727, 1.196", \
-            "0.6778, 0.6909, 0.7277, 0.8159, 1.011, 1.335" \
+            "0.3189, 0.3379, 0.3881, 0.5, 0.7426, 1.145", \
+            "0.3665, 0.3851, 0.4356, 0.548, 0.7913, 1.192", \
+            "0.479, 0.4976, 0.5482, 0.6605, 0.9032, 1.304", \
+            "0.7866, 0.8054, 0.8561, 0.9685, 1.211, 1.612", \
+            "1.082, 1.101, 1.152, 1.264, 1.506, 1.907" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0297, 0.04, 0.08186, 0.2028, 0.4802, 0.9434", \
-            "0.02965, 0.04003, 0.08198, 0.2031, 0.4806, 0.9434", \
-            "0.02939, 0.03981, 0.08176, 0.203, 0.4806, 0.9434", \
-            "0.03031, 0.04055, 0.08224, 0.2031, 0.4805, 0.9434", \
-            "0.03158, 0.04164, 0.08276, 0.2032, 0.4806, 0.9436" \
+            "0.04527, 0.05911, 0.1106, 0.2568, 0.5982, 1.171", \
+            "0.04544, 0.05927, 0.1107, 0.2571, 0.5984, 1.171", \
+            "0.04554, 0.05943, 0.111, 0.2572, 0.5985, 1.171", \
+            "0.04646, 0.06026, 0.1114, 0.2575, 0.5987, 1.171", \
+            "0.0474, 0.06097, 0.1118, 0.2575, 0.5987, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2344, 0.2473, 0.2822, 0.3589, 0.5247, 0.8004", \
-            "0.2924, 0.3053, 0.3402, 0.4174, 0.5845, 0.8594", \
-            "0.4319, 0.445, 0.4803, 0.5574, 0.7237, 0.9989", \
-            "0.8003, 0.8158, 0.8542, 0.9328, 1.099, 1.374", \
-            "1.127, 1.146, 1.192, 1.273, 1.44, 1.714" \
+            "0.3172, 0.3351, 0.3803, 0.4668, 0.6378, 0.9151", \
+            "0.3647, 0.3827, 0.428, 0.5152, 0.687, 0.9631", \
+            "0.4777, 0.4957, 0.541, 0.628, 0.7991, 1.075", \
+            "0.782, 0.8, 0.8454, 0.9325, 1.103, 1.379", \
+            "1.07, 1.088, 1.133, 1.221, 1.392, 1.668" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02949, 0.03899, 0.07306, 0.1678, 0.3878, 0.7568", \
-            "0.02981, 0.03928, 0.07336, 0.1678, 0.3882, 0.757", \
-            "0.03134, 0.04065, 0.07429, 0.1683, 0.3881, 0.7569", \
-            "0.04362, 0.05193, 0.08203, 0.1717, 0.3888, 0.7571", \
-            "0.06163, 0.07024, 0.09731, 0.1799, 0.3918, 0.7577" \
+            "0.0465, 0.0579, 0.09453, 0.1869, 0.401, 0.7672", \
+            "0.04657, 0.05797, 0.09463, 0.1873, 0.4013, 0.7672", \
+            "0.04662, 0.05801, 0.09477, 0.1872, 0.4012, 0.7672", \
+            "0.04673, 0.05811, 0.0949, 0.1871, 0.4013, 0.7674", \
+            "0.04657, 0.05809, 0.09499, 0.1878, 0.4016, 0.7673" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2462, 0.2589, 0.2955, 0.3835, 0.5783, 0.9021", \
-            "0.2966, 0.3095, 0.3461, 0.4342, 0.6299, 0.9534", \
-            "0.4375, 0.4506, 0.4875, 0.5757, 0.7707, 1.094", \
-            "0.826, 0.8421, 0.8819, 0.9701, 1.164, 1.488", \
-            "1.183, 1.204, 1.251, 1.341, 1.535, 1.858" \
+            "0.3163, 0.334, 0.3833, 0.4943, 0.7368, 1.139", \
+            "0.3585, 0.3764, 0.4258, 0.5375, 0.7804, 1.181", \
+            "0.4685, 0.4864, 0.5357, 0.6473, 0.8895, 1.29", \
+            "0.7635, 0.7814, 0.8307, 0.9421, 1.185, 1.585", \
+            "1.032, 1.05, 1.099, 1.211, 1.453, 1.854" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02984, 0.04016, 0.08194, 0.2029, 0.4802, 0.9434", \
-            "0.03022, 0.04048, 0.08216, 0.2031, 0.4806, 0.9433", \
-            "0.03195, 0.04199, 0.08291, 0.2032, 0.4805, 0.9435", \
-            "0.04401, 0.05304, 0.08906, 0.2051, 0.481, 0.9436", \
-            "0.06243, 0.07207, 0.1035, 0.2101, 0.4822, 0.9439" \
+            "0.04215, 0.05618, 0.1083, 0.2558, 0.5978, 1.17", \
+            "0.04228, 0.05616, 0.1085, 0.256, 0.5981, 1.17", \
+            "0.04217, 0.05616, 0.1085, 0.256, 0.5981, 1.17", \
+            "0.04231, 0.05622, 0.1085, 0.256, 0.5982, 1.171", \
+            "0.04234, 0.05644, 0.1086, 0.2561, 0.5983, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2436, 0.2564, 0.2912, 0.368, 0.5342, 0.8096", \
-            "0.2857, 0.2985, 0.3334, 0.4105, 0.578, 0.8531", \
-            "0.3838, 0.3966, 0.4315, 0.5087, 0.6756, 0.9507", \
-            "0.6214, 0.6343, 0.6692, 0.7463, 0.9127, 1.188", \
-            "0.8516, 0.8646, 0.8998, 0.9769, 1.143, 1.418" \
+            "0.3284, 0.3466, 0.3923, 0.479, 0.6498, 0.927", \
+            "0.3706, 0.3889, 0.4346, 0.522, 0.6935, 0.9695", \
+            "0.4802, 0.4984, 0.5442, 0.6315, 0.8023, 1.078", \
+            "0.7765, 0.7948, 0.8406, 0.9279, 1.099, 1.375", \
+            "1.049, 1.067, 1.113, 1.2, 1.371, 1.647" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02927, 0.0388, 0.07294, 0.1677, 0.3879, 0.7567", \
-            "0.02932, 0.03886, 0.07309, 0.1679, 0.3882, 0.757", \
-            "0.02926, 0.03876, 0.07296, 0.168, 0.3882, 0.757", \
-            "0.02992, 0.03939, 0.07329, 0.1681, 0.3881, 0.7569", \
-            "0.03094, 0.04031, 0.07391, 0.1681, 0.388, 0.757" \
+            "0.04819, 0.05947, 0.09557, 0.1874, 0.4013, 0.7673", \
+            "0.04827, 0.05958, 0.09567, 0.1875, 0.4016, 0.7675", \
+            "0.0484, 0.0597, 0.09579, 0.1876, 0.4016, 0.7676", \
+            "0.04891, 0.06021, 0.09625, 0.1879, 0.4016, 0.7677", \
+            "0.04944, 0.06074, 0.0968, 0.1883, 0.4018, 0.7677" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03153, 0.03204, 0.03237, 0.03289, 0.03278, 0.03269", \
-            "0.03009, 0.03027, 0.03065, 0.03104, 0.03131, 0.03135", \
-            "0.02975, 0.02991, 0.03025, 0.03058, 0.03068, 0.03074", \
-            "0.03377, 0.03407, 0.03484, 0.03555, 0.03572, 0.03579", \
-            "0.04426, 0.04445, 0.04503, 0.04596, 0.0466, 0.04668" \
+            "0.1019, 0.1158, 0.1163, 0.1167, 0.1165, 0.1183", \
+            "0.1128, 0.1129, 0.1132, 0.1134, 0.1143, 0.1144", \
+            "0.1113, 0.1114, 0.1117, 0.1122, 0.113, 0.1131", \
+            "0.1219, 0.1222, 0.1229, 0.1235, 0.1237, 0.1239", \
+            "0.1493, 0.1496, 0.1503, 0.1513, 0.1517, 0.1519" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02813, 0.02886, 0.02926, 0.02976, 0.02946, 0.02948", \
-            "0.02683, 0.02707, 0.02753, 0.02793, 0.02812, 0.02817", \
-            "0.02665, 0.02684, 0.02724, 0.02758, 0.02777, 0.0278", \
-            "0.03157, 0.03182, 0.03245, 0.03296, 0.03312, 0.03321", \
-            "0.04225, 0.0424, 0.0429, 0.04363, 0.044, 0.04405" \
+            "0.1096, 0.1183, 0.1187, 0.1191, 0.1189, 0.1204", \
+            "0.1151, 0.1153, 0.1157, 0.1159, 0.1167, 0.1167", \
+            "0.1136, 0.1138, 0.1142, 0.1147, 0.1154, 0.1154", \
+            "0.1243, 0.1246, 0.1253, 0.1259, 0.1262, 0.1262", \
+            "0.1516, 0.1519, 0.1528, 0.1537, 0.1541, 0.1542" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005813;
-      rise_capacitance : 0.005887;
-      rise_capacitance_range (0.005247, 0.006528);
-      fall_capacitance : 0.005739;
-      fall_capacitance_range (0.005089, 0.00639);
+      capacitance : 0.00569;
+      rise_capacitance : 0.005689;
+      rise_capacitance_range (0.005688, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.00569, 0.005691);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1278, 0.07799, 0.1114", \
-            "0.2782, 0.2, 0.1414", \
-            "0.5556, 0.4117, 0.3043" \
+            "0.1997, 0.04951, -0.2006", \
+            "0.3644, 0.215, -0.03666", \
+            "0.7056, 0.5549, 0.2994" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2066, 0.3017, 0.4897", \
-            "0.3539, 0.4328, 0.605", \
-            "0.6249, 0.6653, 0.7948" \
+            "0.1363, -0.034, -0.3414", \
+            "0.2947, 0.122, -0.1856", \
+            "0.6289, 0.4538, 0.1415" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.02056, 0.0299, 0.117", \
-            "-0.1129, -0.07329, 0.01762", \
-            "-0.2179, -0.1851, -0.1003" \
+            "-0.08873, 0.0356, 0.2649", \
+            "-0.2533, -0.1285, 0.1016", \
+            "-0.5725, -0.4511, -0.2211" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09612, -0.1959, -0.3264", \
-            "-0.2127, -0.3083, -0.428", \
-            "-0.3581, -0.4684, -0.5615" \
+            "-0.01397, 0.1335, 0.4263", \
+            "-0.1678, -0.02109, 0.2669", \
+            "-0.474, -0.3304, -0.04692" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005814;
-      rise_capacitance : 0.005888;
-      rise_capacitance_range (0.005251, 0.006525);
-      fall_capacitance : 0.005741;
-      fall_capacitance_range (0.005093, 0.006388);
+      capacitance : 0.005689;
+      rise_capacitance : 0.005688;
+      rise_capacitance_range (0.005686, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.005689, 0.00569);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1575, 0.2575, 0.4406", \
-            "0.3161, 0.3994, 0.5599", \
-            "0.602, 0.6551, 0.7795" \
+            "0.1415, -0.01603, -0.3098", \
+            "0.3064, 0.146, -0.1479", \
+            "0.643, 0.4821, 0.1851" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1626, 0.1016, 0.08359", \
-            "0.3029, 0.2178, 0.1673", \
-            "0.5645, 0.4101, 0.2958" \
+            "0.1523, 0.01671, -0.2197", \
+            "0.3128, 0.1736, -0.06424", \
+            "0.6467, 0.5041, 0.26" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07144, -0.1758, -0.3137", \
-            "-0.1913, -0.2917, -0.4176", \
-            "-0.3474, -0.4809, -0.5876" \
+            "-0.01503, 0.1222, 0.3996", \
+            "-0.1749, -0.03609, 0.235", \
+            "-0.4935, -0.3578, -0.08813" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03896, 0.002606, 0.04529", \
-            "-0.1375, -0.1039, -0.06105", \
-            "-0.2447, -0.2088, -0.1582" \
+            "-0.07613, 0.04815, 0.2713", \
+            "-0.2326, -0.1086, 0.118", \
+            "-0.5442, -0.4208, -0.1923" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03796;
-      rise_capacitance : 0.03793;
-      rise_capacitance_range (0.0355, 0.04035);
-      fall_capacitance : 0.038;
-      fall_capacitance_range (0.03568, 0.04031);
+      capacitance : 0.02488;
+      rise_capacitance : 0.02488;
+      rise_capacitance_range (0.02488, 0.02488);
+      fall_capacitance : 0.02489;
+      fall_capacitance_range (0.02489, 0.02489);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

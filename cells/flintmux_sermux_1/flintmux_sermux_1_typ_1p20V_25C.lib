@@ -56,39 +56,39 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_1) {
-    area : 88.9056;
+    area : 146.9664;
     cell_footprint : "sermux";
-    cell_leakage_power : 734;
+    cell_leakage_power : 1945;
     leakage_power () {
-      value : 790.6;
+      value : 2020;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 778.7;
+      value : 1777;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 734.9;
+      value : 2088;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 758.1;
+      value : 1862;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 809.3;
+      value : 2105;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 754.8;
+      value : 1846;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 632.6;
+      value : 2052;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 613.1;
+      value : 1809;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.153, 0.1612, 0.1847, 0.2409, 0.3654, 0.5728", \
-            "0.1862, 0.1945, 0.2179, 0.2745, 0.4004, 0.6077", \
-            "0.2456, 0.2538, 0.2773, 0.3338, 0.4587, 0.6663", \
-            "0.3662, 0.3746, 0.3982, 0.4546, 0.5792, 0.7863", \
-            "0.4302, 0.4388, 0.4626, 0.5189, 0.6436, 0.8507" \
+            "0.2008, 0.2126, 0.2448, 0.3165, 0.4715, 0.7289", \
+            "0.2429, 0.2547, 0.2871, 0.3591, 0.516, 0.7728", \
+            "0.3354, 0.3473, 0.3796, 0.4516, 0.6072, 0.8642", \
+            "0.5761, 0.5881, 0.6206, 0.6925, 0.8478, 1.105", \
+            "0.803, 0.8152, 0.8478, 0.9196, 1.075, 1.331" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01906, 0.0257, 0.05274, 0.131, 0.3104, 0.6102", \
-            "0.01889, 0.02562, 0.05277, 0.131, 0.3106, 0.6102", \
-            "0.01898, 0.02568, 0.05272, 0.131, 0.3107, 0.6101", \
-            "0.0198, 0.0264, 0.05314, 0.1311, 0.3106, 0.6103", \
-            "0.021, 0.02743, 0.05369, 0.1313, 0.3108, 0.6103" \
+            "0.0287, 0.03771, 0.07101, 0.1656, 0.3864, 0.7573", \
+            "0.02881, 0.03779, 0.07117, 0.1658, 0.3869, 0.7575", \
+            "0.02894, 0.03796, 0.07131, 0.1659, 0.387, 0.7575", \
+            "0.02981, 0.03867, 0.07171, 0.1661, 0.3868, 0.7575", \
+            "0.03083, 0.03955, 0.07215, 0.1661, 0.3868, 0.7576" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1499, 0.158, 0.1797, 0.2262, 0.3256, 0.4908", \
-            "0.2018, 0.2099, 0.2316, 0.2784, 0.3789, 0.5443", \
-            "0.3135, 0.322, 0.3441, 0.391, 0.4907, 0.655", \
-            "0.5811, 0.5923, 0.6188, 0.668, 0.7677, 0.9319", \
-            "0.7941, 0.8079, 0.8402, 0.8936, 0.9942, 1.159" \
+            "0.2011, 0.2124, 0.2407, 0.2941, 0.3972, 0.5639", \
+            "0.2436, 0.2549, 0.2833, 0.337, 0.4421, 0.6081", \
+            "0.3361, 0.3474, 0.3758, 0.4293, 0.5331, 0.6995", \
+            "0.573, 0.5843, 0.6127, 0.6663, 0.7696, 0.9351", \
+            "0.7935, 0.8047, 0.833, 0.8866, 0.9902, 1.156" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0186, 0.02445, 0.04511, 0.1019, 0.2343, 0.4567", \
-            "0.01899, 0.02483, 0.04537, 0.1021, 0.2345, 0.457", \
-            "0.02096, 0.02657, 0.04661, 0.1026, 0.2348, 0.457", \
-            "0.0342, 0.03961, 0.05685, 0.108, 0.2365, 0.4571", \
-            "0.04733, 0.05367, 0.07075, 0.1168, 0.2405, 0.4589" \
+            "0.02926, 0.03644, 0.05901, 0.115, 0.2433, 0.4635", \
+            "0.02929, 0.03649, 0.05915, 0.1152, 0.2438, 0.4637", \
+            "0.0293, 0.03651, 0.05918, 0.1152, 0.2438, 0.4639", \
+            "0.02935, 0.03659, 0.05924, 0.1155, 0.2438, 0.4639", \
+            "0.02904, 0.03632, 0.05904, 0.1154, 0.2442, 0.4642" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1563, 0.1645, 0.1881, 0.2443, 0.3687, 0.5758", \
-            "0.2052, 0.2136, 0.2372, 0.2936, 0.4187, 0.6258", \
-            "0.3207, 0.3296, 0.3535, 0.4098, 0.5345, 0.7409", \
-            "0.6149, 0.6269, 0.6553, 0.7121, 0.8361, 1.042", \
-            "0.8505, 0.8661, 0.9024, 0.9632, 1.087, 1.292" \
+            "0.1997, 0.2111, 0.2427, 0.3138, 0.4689, 0.7261", \
+            "0.2389, 0.2503, 0.282, 0.3533, 0.5099, 0.7686", \
+            "0.3283, 0.3397, 0.3713, 0.4426, 0.5985, 0.8547", \
+            "0.5532, 0.5646, 0.5963, 0.6675, 0.8233, 1.08", \
+            "0.7207, 0.7321, 0.7637, 0.835, 0.9904, 1.247" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01916, 0.02582, 0.0528, 0.131, 0.3104, 0.6101", \
-            "0.01959, 0.0262, 0.05305, 0.1311, 0.3107, 0.6102", \
-            "0.02191, 0.02825, 0.0541, 0.1314, 0.3108, 0.6103", \
-            "0.03494, 0.04133, 0.06286, 0.1342, 0.3112, 0.6103", \
-            "0.0499, 0.05798, 0.0795, 0.1419, 0.3135, 0.6113" \
+            "0.02663, 0.03575, 0.06953, 0.1649, 0.3862, 0.7573", \
+            "0.02668, 0.03583, 0.06961, 0.165, 0.3867, 0.7574", \
+            "0.02667, 0.03582, 0.06957, 0.1651, 0.3867, 0.7575", \
+            "0.02675, 0.03585, 0.06968, 0.1651, 0.3867, 0.7574", \
+            "0.0268, 0.03594, 0.06975, 0.1651, 0.3867, 0.7575" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1551, 0.1631, 0.1848, 0.2312, 0.3308, 0.4966", \
-            "0.1932, 0.2012, 0.2229, 0.2696, 0.3706, 0.5367", \
-            "0.2686, 0.2767, 0.2983, 0.3449, 0.4451, 0.6107", \
-            "0.4563, 0.4644, 0.4862, 0.5329, 0.6328, 0.7974", \
-            "0.6488, 0.6571, 0.6791, 0.7259, 0.8256, 0.9906" \
+            "0.2078, 0.2192, 0.2478, 0.3012, 0.4042, 0.5707", \
+            "0.2468, 0.2583, 0.2869, 0.3405, 0.4449, 0.6122", \
+            "0.336, 0.3475, 0.3762, 0.4298, 0.5335, 0.6987", \
+            "0.5629, 0.5745, 0.6032, 0.6568, 0.7604, 0.9261", \
+            "0.7341, 0.7456, 0.7744, 0.8282, 0.9316, 1.097" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01849, 0.02433, 0.04502, 0.1018, 0.2343, 0.4569", \
-            "0.01848, 0.02435, 0.04511, 0.102, 0.2345, 0.457", \
-            "0.01852, 0.02437, 0.04513, 0.102, 0.2343, 0.457", \
-            "0.01919, 0.02501, 0.04551, 0.102, 0.2347, 0.457", \
-            "0.02026, 0.02596, 0.04617, 0.1024, 0.2347, 0.4571" \
+            "0.03025, 0.03735, 0.05962, 0.1152, 0.2435, 0.4636", \
+            "0.03032, 0.03743, 0.05981, 0.1153, 0.2435, 0.4637", \
+            "0.03043, 0.03755, 0.05991, 0.1155, 0.244, 0.4639", \
+            "0.03087, 0.03799, 0.06029, 0.1157, 0.2441, 0.4639", \
+            "0.03145, 0.03851, 0.06061, 0.116, 0.2442, 0.464" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03922, 0.03941, 0.03984, 0.04039, 0.04057, 0.04041", \
-            "0.03738, 0.03758, 0.03804, 0.0385, 0.03893, 0.03879", \
-            "0.03863, 0.03883, 0.03929, 0.03971, 0.04008, 0.04028", \
-            "0.05415, 0.05446, 0.05549, 0.05703, 0.05794, 0.05803", \
-            "0.08397, 0.08409, 0.0847, 0.08607, 0.08756, 0.08827" \
+            "0.1437, 0.144, 0.1445, 0.1452, 0.1448, 0.1449", \
+            "0.1402, 0.1404, 0.1408, 0.1415, 0.1431, 0.1406", \
+            "0.1419, 0.142, 0.1424, 0.143, 0.1442, 0.1459", \
+            "0.1839, 0.1843, 0.1854, 0.1868, 0.1877, 0.1875", \
+            "0.2631, 0.2634, 0.2645, 0.2662, 0.2673, 0.2678" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03482, 0.03506, 0.03559, 0.0361, 0.03618, 0.03604", \
-            "0.03294, 0.03321, 0.03378, 0.03426, 0.03469, 0.03481", \
-            "0.03464, 0.03486, 0.03534, 0.03574, 0.03605, 0.03625", \
-            "0.05127, 0.05154, 0.05243, 0.05367, 0.05416, 0.05436", \
-            "0.08139, 0.08146, 0.08199, 0.0831, 0.08422, 0.08467" \
+            "0.1465, 0.1471, 0.1477, 0.1483, 0.1479, 0.1479", \
+            "0.1432, 0.1434, 0.144, 0.1446, 0.1458, 0.1438", \
+            "0.1449, 0.1451, 0.1456, 0.1462, 0.147, 0.1481", \
+            "0.1869, 0.1873, 0.1886, 0.1899, 0.1907, 0.1907", \
+            "0.266, 0.2663, 0.2675, 0.2692, 0.2703, 0.2707" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006115;
-      rise_capacitance : 0.006184;
-      rise_capacitance_range (0.005509, 0.006848);
-      fall_capacitance : 0.006046;
-      fall_capacitance_range (0.005368, 0.006722);
+      capacitance : 0.005883;
+      rise_capacitance : 0.005882;
+      rise_capacitance_range (0.005877, 0.005886);
+      fall_capacitance : 0.005885;
+      fall_capacitance_range (0.005882, 0.005888);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07791, 0.04628, 0.1089", \
-            "0.1967, 0.1322, 0.09137", \
-            "0.4034, 0.2758, 0.1996" \
+            "0.1222, 0.001153, -0.1939", \
+            "0.2632, 0.1416, -0.05537", \
+            "0.5343, 0.4109, 0.2089" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1352, 0.2213, 0.3571", \
-            "0.2512, 0.3185, 0.4319", \
-            "0.4634, 0.5097, 0.5988" \
+            "0.08087, -0.05957, -0.2993", \
+            "0.2172, 0.07433, -0.1652", \
+            "0.4797, 0.3332, 0.08962" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01764, 0.02236, 0.1059", \
-            "-0.08501, -0.04776, 0.04532", \
-            "-0.1587, -0.1263, -0.03801" \
+            "-0.0589, 0.04305, 0.2268", \
+            "-0.1973, -0.09348, 0.0895", \
+            "-0.4481, -0.3481, -0.1632" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.06909, -0.1529, -0.2274", \
-            "-0.1527, -0.2311, -0.2926", \
-            "-0.2679, -0.3867, -0.4249" \
+            "-0.01213, 0.1135, 0.3433", \
+            "-0.1424, -0.01727, 0.209", \
+            "-0.3769, -0.2566, -0.03166" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00612;
-      rise_capacitance : 0.006193;
-      rise_capacitance_range (0.005537, 0.00685);
-      fall_capacitance : 0.006046;
-      fall_capacitance_range (0.005371, 0.006722);
+      capacitance : 0.005882;
+      rise_capacitance : 0.005881;
+      rise_capacitance_range (0.005877, 0.005885);
+      fall_capacitance : 0.005883;
+      fall_capacitance_range (0.005881, 0.005885);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.101, 0.191, 0.3285", \
-            "0.2267, 0.2947, 0.4128", \
-            "0.4454, 0.502, 0.5886" \
+            "0.08742, -0.04449, -0.2693", \
+            "0.2252, 0.09206, -0.1308", \
+            "0.4957, 0.361, 0.1352" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1021, 0.06505, 0.108", \
-            "0.2116, 0.1419, 0.1028", \
-            "0.4133, 0.2731, 0.188" \
+            "0.09158, -0.01953, -0.1987", \
+            "0.2258, 0.1132, -0.06778", \
+            "0.4879, 0.3704, 0.1821" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05344, -0.1371, -0.211", \
-            "-0.1439, -0.2213, -0.2798", \
-            "-0.2688, -0.3936, -0.4221" \
+            "-0.01395, 0.103, 0.3146", \
+            "-0.1478, -0.03232, 0.1773", \
+            "-0.4, -0.286, -0.08021" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03195, 0.001112, 0.0453", \
-            "-0.1021, -0.06838, -0.02374", \
-            "-0.1869, -0.1479, -0.09799" \
+            "-0.04982, 0.05271, 0.2258", \
+            "-0.1806, -0.07824, 0.097", \
+            "-0.4201, -0.3176, -0.1423" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03871;
-      rise_capacitance : 0.0387;
-      rise_capacitance_range (0.03608, 0.04132);
-      fall_capacitance : 0.03872;
-      fall_capacitance_range (0.03621, 0.04123);
+      capacitance : 0.02604;
+      rise_capacitance : 0.02605;
+      rise_capacitance_range (0.02604, 0.02605);
+      fall_capacitance : 0.02604;
+      fall_capacitance_range (0.02603, 0.02604);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

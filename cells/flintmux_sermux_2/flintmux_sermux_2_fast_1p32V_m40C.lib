@@ -56,39 +56,39 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 92.5344;
+    area : 152.4096;
     cell_footprint : "sermux";
-    cell_leakage_power : 1446;
+    cell_leakage_power : 3767;
     leakage_power () {
-      value : 1887;
+      value : 4407;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1528;
+      value : 3471;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 1512;
+      value : 4191;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 1258;
+      value : 3372;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 1815;
+      value : 4307;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 1257;
+      value : 3256;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 1381;
+      value : 4033;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 927.3;
+      value : 3097;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1099, 0.1174, 0.1378, 0.1854, 0.2909, 0.4668", \
-            "0.1358, 0.1432, 0.1636, 0.2115, 0.3184, 0.4962", \
-            "0.1771, 0.1846, 0.205, 0.2528, 0.3587, 0.5351", \
-            "0.2392, 0.2469, 0.2674, 0.3152, 0.4208, 0.5963", \
-            "0.2305, 0.2382, 0.259, 0.3067, 0.4126, 0.5877" \
+            "0.1436, 0.1545, 0.1846, 0.252, 0.3989, 0.6429", \
+            "0.1787, 0.1897, 0.2199, 0.2876, 0.436, 0.6796", \
+            "0.2508, 0.2618, 0.292, 0.3597, 0.5077, 0.7508", \
+            "0.4369, 0.4479, 0.4781, 0.5457, 0.6931, 0.9373", \
+            "0.6026, 0.6138, 0.6442, 0.7117, 0.8588, 1.102" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01595, 0.02192, 0.04488, 0.1113, 0.2646, 0.5209", \
-            "0.01577, 0.02178, 0.04488, 0.1115, 0.2647, 0.5211", \
-            "0.01599, 0.02199, 0.04492, 0.1114, 0.2649, 0.521", \
-            "0.01678, 0.0227, 0.04533, 0.1116, 0.2651, 0.521", \
-            "0.01765, 0.02349, 0.04579, 0.1117, 0.2651, 0.521" \
+            "0.02462, 0.03359, 0.06587, 0.1569, 0.3685, 0.7235", \
+            "0.02471, 0.03371, 0.066, 0.157, 0.3689, 0.7238", \
+            "0.0249, 0.03385, 0.06614, 0.157, 0.3689, 0.7237", \
+            "0.0256, 0.03447, 0.06644, 0.1571, 0.3688, 0.7238", \
+            "0.02678, 0.03548, 0.06703, 0.1572, 0.3686, 0.7237" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1114, 0.1188, 0.1382, 0.1795, 0.2681, 0.4155", \
-            "0.154, 0.1615, 0.181, 0.2226, 0.312, 0.4594", \
-            "0.2372, 0.245, 0.2649, 0.3065, 0.3952, 0.541", \
-            "0.4191, 0.4293, 0.4535, 0.4974, 0.5861, 0.7317", \
-            "0.5354, 0.5472, 0.576, 0.6239, 0.7133, 0.8591" \
+            "0.1425, 0.1522, 0.1764, 0.2227, 0.314, 0.4618", \
+            "0.1779, 0.1876, 0.2118, 0.2585, 0.3512, 0.4979", \
+            "0.2497, 0.2594, 0.2837, 0.3302, 0.4227, 0.5688", \
+            "0.4323, 0.442, 0.4663, 0.5128, 0.6046, 0.7525", \
+            "0.5929, 0.6024, 0.6265, 0.673, 0.7643, 0.9114" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01614, 0.02155, 0.04031, 0.09208, 0.213, 0.4163", \
-            "0.01657, 0.02197, 0.04062, 0.09234, 0.2133, 0.4163", \
-            "0.01887, 0.02405, 0.04197, 0.0928, 0.2133, 0.4164", \
-            "0.03119, 0.03652, 0.0525, 0.09821, 0.215, 0.417", \
-            "0.04229, 0.04818, 0.06477, 0.1064, 0.2185, 0.4182" \
+            "0.02404, 0.03047, 0.0507, 0.1015, 0.2194, 0.4211", \
+            "0.02405, 0.03051, 0.05076, 0.1018, 0.2199, 0.4214", \
+            "0.02406, 0.03054, 0.05075, 0.1019, 0.2198, 0.4215", \
+            "0.02403, 0.03052, 0.05096, 0.102, 0.2197, 0.4214", \
+            "0.02379, 0.03027, 0.05061, 0.1019, 0.2202, 0.4217" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1133, 0.1207, 0.1412, 0.1889, 0.2941, 0.4702", \
-            "0.1558, 0.1633, 0.1839, 0.2316, 0.3374, 0.5139", \
-            "0.2439, 0.2519, 0.2729, 0.3206, 0.426, 0.6008", \
-            "0.446, 0.4569, 0.4829, 0.5317, 0.6364, 0.8103", \
-            "0.5894, 0.6022, 0.6339, 0.6869, 0.7915, 0.9657" \
+            "0.1429, 0.1537, 0.1834, 0.2508, 0.3982, 0.6421", \
+            "0.1765, 0.1872, 0.217, 0.2848, 0.434, 0.6799", \
+            "0.244, 0.2548, 0.2845, 0.352, 0.5001, 0.745", \
+            "0.3922, 0.403, 0.4327, 0.5002, 0.6476, 0.8918", \
+            "0.4318, 0.4425, 0.4722, 0.5397, 0.6872, 0.9314" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01604, 0.02199, 0.04495, 0.1114, 0.2647, 0.5209", \
-            "0.01659, 0.02253, 0.04522, 0.1115, 0.2648, 0.521", \
-            "0.01907, 0.02481, 0.04651, 0.1119, 0.2649, 0.5209", \
-            "0.03153, 0.03793, 0.05686, 0.1157, 0.2657, 0.5213", \
-            "0.04293, 0.05025, 0.07057, 0.1233, 0.2681, 0.522" \
+            "0.02355, 0.03257, 0.06514, 0.1567, 0.3686, 0.7237", \
+            "0.02361, 0.03262, 0.06515, 0.1567, 0.369, 0.7239", \
+            "0.02358, 0.03258, 0.06524, 0.1568, 0.3689, 0.724", \
+            "0.02364, 0.03266, 0.06524, 0.1568, 0.369, 0.7241", \
+            "0.02363, 0.03264, 0.06529, 0.1568, 0.3689, 0.7241" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1142, 0.1216, 0.1409, 0.1823, 0.2709, 0.4188", \
-            "0.1451, 0.1525, 0.1719, 0.2134, 0.3028, 0.4516", \
-            "0.2013, 0.2087, 0.2281, 0.2696, 0.3586, 0.5058", \
-            "0.3548, 0.3623, 0.3818, 0.4233, 0.5119, 0.6591", \
-            "0.521, 0.5286, 0.5482, 0.5898, 0.6785, 0.8249" \
+            "0.1465, 0.1562, 0.1805, 0.2267, 0.3177, 0.465", \
+            "0.1799, 0.1897, 0.214, 0.2606, 0.3533, 0.502", \
+            "0.2476, 0.2574, 0.2817, 0.3281, 0.4195, 0.5673", \
+            "0.3975, 0.4073, 0.4318, 0.4782, 0.5694, 0.7168", \
+            "0.4404, 0.4503, 0.4749, 0.5215, 0.6128, 0.7602" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01604, 0.02144, 0.04025, 0.09205, 0.213, 0.4163", \
-            "0.01598, 0.02142, 0.04024, 0.09205, 0.2133, 0.4165", \
-            "0.01607, 0.02151, 0.04027, 0.09218, 0.2133, 0.4163", \
-            "0.01673, 0.02212, 0.04079, 0.09235, 0.2131, 0.4166", \
-            "0.01756, 0.02287, 0.04123, 0.09263, 0.2132, 0.4166" \
+            "0.02502, 0.0314, 0.05149, 0.1021, 0.22, 0.4217", \
+            "0.02506, 0.03149, 0.05167, 0.1022, 0.2202, 0.4216", \
+            "0.02522, 0.03161, 0.0517, 0.1023, 0.2204, 0.4217", \
+            "0.02563, 0.03203, 0.05208, 0.1026, 0.2202, 0.4219", \
+            "0.02654, 0.03282, 0.05251, 0.1029, 0.2205, 0.4219" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.05446, 0.05467, 0.05543, 0.05628, 0.05648, 0.0568", \
-            "0.05355, 0.05377, 0.05452, 0.05537, 0.05639, 0.05602", \
-            "0.06291, 0.06315, 0.06399, 0.06482, 0.06567, 0.06618", \
-            "0.1208, 0.1208, 0.1218, 0.124, 0.1257, 0.1262", \
-            "0.2111, 0.2105, 0.2106, 0.212, 0.2142, 0.2157" \
+            "0.1827, 0.1828, 0.1835, 0.1845, 0.1853, 0.1847", \
+            "0.1805, 0.1806, 0.1814, 0.1817, 0.184, 0.1861", \
+            "0.2012, 0.2014, 0.2022, 0.2033, 0.2047, 0.2008", \
+            "0.3562, 0.3567, 0.3585, 0.3609, 0.3631, 0.3632", \
+            "0.5885, 0.5888, 0.5902, 0.5927, 0.5952, 0.5969" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0481, 0.04838, 0.04931, 0.05017, 0.05032, 0.05015", \
-            "0.04739, 0.04766, 0.04859, 0.04943, 0.04992, 0.04984", \
-            "0.05755, 0.05776, 0.05862, 0.05944, 0.05982, 0.06015", \
-            "0.1174, 0.1172, 0.118, 0.1198, 0.1211, 0.1212", \
-            "0.2079, 0.2072, 0.2072, 0.2084, 0.2102, 0.2115" \
+            "0.1872, 0.1872, 0.1879, 0.1887, 0.1891, 0.188", \
+            "0.185, 0.185, 0.1858, 0.186, 0.1883, 0.1901", \
+            "0.2058, 0.2059, 0.2066, 0.2075, 0.2081, 0.2049", \
+            "0.3606, 0.361, 0.3628, 0.3651, 0.3669, 0.3667", \
+            "0.5928, 0.5929, 0.5944, 0.5968, 0.5991, 0.5999" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006484;
-      rise_capacitance : 0.006559;
-      rise_capacitance_range (0.005858, 0.00726);
-      fall_capacitance : 0.006409;
-      fall_capacitance_range (0.0057, 0.007117);
+      capacitance : 0.006088;
+      rise_capacitance : 0.006091;
+      rise_capacitance_range (0.006088, 0.006093);
+      fall_capacitance : 0.006084;
+      fall_capacitance_range (0.006082, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05138, 0.03489, 0.09002", \
-            "0.1395, 0.08884, 0.08165", \
-            "0.2907, 0.1772, 0.1266" \
+            "0.07788, -0.01585, -0.1674", \
+            "0.1908, 0.09652, -0.05767", \
+            "0.4036, 0.3053, 0.1469" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08869, 0.158, 0.2546", \
-            "0.1777, 0.2245, 0.3231", \
-            "0.3416, 0.3999, 0.4843" \
+            "0.04999, -0.05762, -0.2418", \
+            "0.1576, 0.04756, -0.1381", \
+            "0.3385, 0.2254, 0.03608" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0148, 0.01724, 0.09718", \
-            "-0.06109, -0.02367, 0.07388", \
-            "-0.1049, -0.06866, 0.01431" \
+            "-0.03969, 0.04163, 0.1865", \
+            "-0.1495, -0.06802, 0.07814", \
+            "-0.3447, -0.2643, -0.1194" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05236, -0.1108, -0.1234", \
-            "-0.1155, -0.1647, -0.1708", \
-            "-0.2194, -0.3264, -0.3322" \
+            "-0.007571, 0.09233, 0.2678", \
+            "-0.1091, -0.01101, 0.1655", \
+            "-0.268, -0.1703, 0.00266" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006486;
-      rise_capacitance : 0.00656;
-      rise_capacitance_range (0.005863, 0.007258);
-      fall_capacitance : 0.006412;
-      fall_capacitance_range (0.005703, 0.00712);
+      capacitance : 0.006087;
+      rise_capacitance : 0.006089;
+      rise_capacitance_range (0.006086, 0.006093);
+      fall_capacitance : 0.006085;
+      fall_capacitance_range (0.006083, 0.006087);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07026, 0.1497, 0.2691", \
-            "0.1635, 0.2183, 0.3204", \
-            "0.3337, 0.4023, 0.5059" \
+            "0.0562, -0.04624, -0.1931", \
+            "0.1655, 0.06214, -0.08267", \
+            "0.3788, 0.2738, 0.1248" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0649, 0.04604, 0.09863", \
-            "0.1462, 0.09005, 0.0781", \
-            "0.2903, 0.1699, 0.1176" \
+            "0.06051, -0.02394, -0.1387", \
+            "0.1681, 0.08116, -0.037", \
+            "0.3493, 0.2546, 0.1318" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04265, -0.1037, -0.1046", \
-            "-0.1102, -0.1614, -0.1479", \
-            "-0.2095, -0.3329, -0.3047" \
+            "-0.01066, 0.0798, 0.2204", \
+            "-0.1179, -0.02755, 0.1119", \
+            "-0.3113, -0.2236, -0.08572" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.02436, 0.002764, 0.03932", \
-            "-0.0696, -0.04088, -0.00326", \
-            "-0.1258, -0.08675, -0.02475" \
+            "-0.03285, 0.04503, 0.1559", \
+            "-0.1366, -0.05724, 0.05563", \
+            "-0.2967, -0.2198, -0.1053" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03972;
-      rise_capacitance : 0.03967;
-      rise_capacitance_range (0.03675, 0.0426);
-      fall_capacitance : 0.03977;
-      fall_capacitance_range (0.03697, 0.04256);
+      capacitance : 0.02731;
+      rise_capacitance : 0.02731;
+      rise_capacitance_range (0.02731, 0.02732);
+      fall_capacitance : 0.0273;
+      fall_capacitance_range (0.02729, 0.0273);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

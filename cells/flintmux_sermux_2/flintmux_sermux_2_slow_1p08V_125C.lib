@@ -56,39 +56,39 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 92.5344;
+    area : 152.4096;
     cell_footprint : "sermux";
-    cell_leakage_power : 4528;
+    cell_leakage_power : 10550;
     leakage_power () {
-      value : 4504;
+      value : 10630;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 5095;
+      value : 9548;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 3759;
+      value : 11290;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 5676;
+      value : 10200;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 5091;
+      value : 11280;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 4355;
+      value : 10210;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 3575;
+      value : 11180;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 4164;
+      value : 10090;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2613, 0.2783, 0.3265, 0.443, 0.7029, 1.134", \
-            "0.3014, 0.3185, 0.3668, 0.4844, 0.7445, 1.176", \
-            "0.3801, 0.3971, 0.4454, 0.5628, 0.8222, 1.253", \
-            "0.561, 0.5782, 0.6266, 0.7437, 1.003, 1.434", \
-            "0.6994, 0.7169, 0.7654, 0.8822, 1.142, 1.573" \
+            "0.3432, 0.3702, 0.4411, 0.6053, 0.9671, 1.567", \
+            "0.3921, 0.4176, 0.4887, 0.6537, 1.015, 1.615", \
+            "0.5047, 0.5303, 0.6015, 0.7662, 1.127, 1.727", \
+            "0.8128, 0.8385, 0.9097, 1.075, 1.436, 2.035", \
+            "1.109, 1.134, 1.206, 1.37, 1.732, 2.331" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03676, 0.05059, 0.1065, 0.268, 0.6382, 1.256", \
-            "0.0368, 0.05067, 0.1066, 0.2682, 0.6382, 1.256", \
-            "0.03641, 0.05022, 0.1065, 0.268, 0.6383, 1.256", \
-            "0.03733, 0.05102, 0.1068, 0.2684, 0.6381, 1.256", \
-            "0.03851, 0.05203, 0.1073, 0.2684, 0.6384, 1.256" \
+            "0.05708, 0.07765, 0.1555, 0.3772, 0.8899, 1.747", \
+            "0.05725, 0.07783, 0.1557, 0.3775, 0.8902, 1.747", \
+            "0.05743, 0.07801, 0.1559, 0.3777, 0.89, 1.747", \
+            "0.05825, 0.07872, 0.1562, 0.3778, 0.8903, 1.747", \
+            "0.05902, 0.0793, 0.1565, 0.3778, 0.8903, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2586, 0.2762, 0.3225, 0.4244, 0.6461, 1.013", \
-            "0.3167, 0.3342, 0.3807, 0.4831, 0.7052, 1.072", \
-            "0.4566, 0.4742, 0.5209, 0.6233, 0.8446, 1.211", \
-            "0.8319, 0.8515, 0.9004, 1.003, 1.224, 1.591", \
-            "1.171, 1.195, 1.25, 1.355, 1.576, 1.942" \
+            "0.3423, 0.3656, 0.4238, 0.5369, 0.7634, 1.132", \
+            "0.3899, 0.4133, 0.4716, 0.5857, 0.8119, 1.18", \
+            "0.5029, 0.5264, 0.5847, 0.6983, 0.9241, 1.292", \
+            "0.808, 0.8315, 0.8898, 1.003, 1.229, 1.597", \
+            "1.097, 1.12, 1.179, 1.292, 1.518, 1.886" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03806, 0.05084, 0.0963, 0.2226, 0.5163, 1.008", \
-            "0.03835, 0.05108, 0.09668, 0.2231, 0.5163, 1.008", \
-            "0.03952, 0.05218, 0.09726, 0.2231, 0.5165, 1.008", \
-            "0.04989, 0.06123, 0.1028, 0.2249, 0.5168, 1.008", \
-            "0.06879, 0.0797, 0.1167, 0.2314, 0.5181, 1.009" \
+            "0.05853, 0.07347, 0.1215, 0.2444, 0.5313, 1.02", \
+            "0.05865, 0.0736, 0.1216, 0.245, 0.5314, 1.02", \
+            "0.05862, 0.07358, 0.1216, 0.245, 0.5314, 1.021", \
+            "0.0588, 0.07362, 0.1219, 0.2451, 0.5313, 1.02", \
+            "0.05875, 0.07384, 0.1221, 0.2453, 0.5314, 1.021" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2675, 0.2846, 0.3329, 0.4495, 0.7092, 1.141", \
-            "0.318, 0.3353, 0.3837, 0.5011, 0.7607, 1.192", \
-            "0.4595, 0.477, 0.5255, 0.6425, 0.9021, 1.333", \
-            "0.8536, 0.8737, 0.9244, 1.041, 1.3, 1.731", \
-            "1.221, 1.246, 1.303, 1.42, 1.679, 2.109" \
+            "0.3412, 0.3658, 0.4358, 0.6002, 0.9633, 1.564", \
+            "0.3834, 0.4083, 0.4784, 0.6436, 1.006, 1.606", \
+            "0.4935, 0.5183, 0.5885, 0.7531, 1.115, 1.715", \
+            "0.7889, 0.8138, 0.8839, 1.049, 1.41, 2.011", \
+            "1.058, 1.083, 1.153, 1.318, 1.679, 2.28" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03692, 0.05073, 0.1065, 0.2681, 0.6381, 1.256", \
-            "0.03728, 0.05107, 0.1068, 0.2684, 0.6383, 1.256", \
-            "0.03883, 0.05229, 0.1074, 0.2683, 0.6384, 1.256", \
-            "0.04972, 0.06183, 0.1121, 0.2696, 0.6386, 1.256", \
-            "0.06864, 0.08068, 0.1242, 0.2732, 0.6391, 1.256" \
+            "0.05452, 0.07522, 0.154, 0.377, 0.89, 1.747", \
+            "0.05454, 0.0754, 0.154, 0.3773, 0.8903, 1.747", \
+            "0.0546, 0.07531, 0.1542, 0.3773, 0.8903, 1.747", \
+            "0.05463, 0.07538, 0.1541, 0.3774, 0.8905, 1.747", \
+            "0.05471, 0.07543, 0.1542, 0.3774, 0.8906, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.2676, 0.2849, 0.3313, 0.4332, 0.6548, 1.022", \
-            "0.3096, 0.3271, 0.3736, 0.4765, 0.6983, 1.065", \
-            "0.4076, 0.425, 0.4714, 0.5741, 0.7957, 1.162", \
-            "0.6452, 0.6627, 0.7092, 0.8115, 1.033, 1.4", \
-            "0.8756, 0.8932, 0.9398, 1.042, 1.264, 1.63" \
+            "0.3537, 0.3775, 0.4358, 0.5485, 0.7748, 1.143", \
+            "0.3961, 0.4198, 0.4783, 0.5918, 0.8176, 1.185", \
+            "0.5057, 0.5295, 0.588, 0.7012, 0.9265, 1.294", \
+            "0.8023, 0.8261, 0.8847, 0.9979, 1.223, 1.591", \
+            "1.075, 1.099, 1.157, 1.271, 1.496, 1.863" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03785, 0.05066, 0.09624, 0.2226, 0.5161, 1.008", \
-            "0.03794, 0.0507, 0.09627, 0.223, 0.5163, 1.008", \
-            "0.03784, 0.0507, 0.0964, 0.2226, 0.5163, 1.008", \
-            "0.03834, 0.05109, 0.09644, 0.2229, 0.5162, 1.008", \
-            "0.0392, 0.05185, 0.09696, 0.2232, 0.5165, 1.008" \
+            "0.06091, 0.07572, 0.1234, 0.2459, 0.5325, 1.022", \
+            "0.06104, 0.07579, 0.1235, 0.2461, 0.5325, 1.022", \
+            "0.06117, 0.07596, 0.1238, 0.2462, 0.5326, 1.022", \
+            "0.06163, 0.07642, 0.1241, 0.2464, 0.5327, 1.022", \
+            "0.06214, 0.07691, 0.1246, 0.2465, 0.5328, 1.022" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03503, 0.03625, 0.03676, 0.03736, 0.0373, 0.03727", \
-            "0.03424, 0.03451, 0.03507, 0.03563, 0.03583, 0.03591", \
-            "0.03387, 0.03412, 0.03463, 0.0351, 0.0353, 0.03539", \
-            "0.03802, 0.0384, 0.03931, 0.04001, 0.04022, 0.04035", \
-            "0.04843, 0.04867, 0.04944, 0.05049, 0.05096, 0.0511" \
+            "0.098, 0.1198, 0.1204, 0.1208, 0.1211, 0.1215", \
+            "0.1166, 0.1168, 0.1174, 0.1181, 0.1184, 0.1187", \
+            "0.1151, 0.1153, 0.1158, 0.1164, 0.1173, 0.1177", \
+            "0.1259, 0.1263, 0.127, 0.1276, 0.1279, 0.128", \
+            "0.1533, 0.1537, 0.1546, 0.1556, 0.156, 0.1561" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03138, 0.03285, 0.03346, 0.03403, 0.03385, 0.03384", \
-            "0.03075, 0.03108, 0.03175, 0.03226, 0.03246, 0.03246", \
-            "0.03054, 0.03082, 0.03143, 0.03188, 0.03211, 0.03214", \
-            "0.03556, 0.03587, 0.03666, 0.03718, 0.03738, 0.03747", \
-            "0.04619, 0.04639, 0.04706, 0.04789, 0.0482, 0.0483" \
+            "0.1033, 0.1226, 0.1232, 0.1236, 0.1236, 0.1237", \
+            "0.1192, 0.1196, 0.1202, 0.1209, 0.121, 0.1211", \
+            "0.1178, 0.1181, 0.1186, 0.1192, 0.1198, 0.1202", \
+            "0.1287, 0.129, 0.1298, 0.1303, 0.1305, 0.1306", \
+            "0.156, 0.1564, 0.1574, 0.1582, 0.1586, 0.1586" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005813;
-      rise_capacitance : 0.005887;
-      rise_capacitance_range (0.005247, 0.006528);
-      fall_capacitance : 0.005739;
-      fall_capacitance_range (0.005089, 0.00639);
+      capacitance : 0.00569;
+      rise_capacitance : 0.005689;
+      rise_capacitance_range (0.005688, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.00569, 0.005691);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1261, 0.07718, 0.1101", \
-            "0.275, 0.1994, 0.1408", \
-            "0.5525, 0.4104, 0.3045" \
+            "0.2035, 0.05374, -0.1978", \
+            "0.3682, 0.2175, -0.03239", \
+            "0.7106, 0.5585, 0.3018" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2051, 0.298, 0.4899", \
-            "0.3525, 0.4335, 0.6025", \
-            "0.6268, 0.6645, 0.7924" \
+            "0.1329, -0.03521, -0.3427", \
+            "0.2909, 0.1215, -0.1862", \
+            "0.6255, 0.4516, 0.1408" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.02163, 0.02919, 0.1147", \
-            "-0.1147, -0.07352, 0.01365", \
-            "-0.2211, -0.1861, -0.1049" \
+            "-0.08817, 0.03722, 0.267", \
+            "-0.2525, -0.1253, 0.1039", \
+            "-0.5736, -0.4485, -0.2175" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.09732, -0.197, -0.3269", \
-            "-0.2154, -0.3105, -0.4294", \
-            "-0.365, -0.4705, -0.5622" \
+            "-0.009038, 0.14, 0.4335", \
+            "-0.1629, -0.01486, 0.2735", \
+            "-0.4672, -0.3213, -0.0383" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.005814;
-      rise_capacitance : 0.005888;
-      rise_capacitance_range (0.005251, 0.006524);
-      fall_capacitance : 0.00574;
-      fall_capacitance_range (0.005092, 0.006388);
+      capacitance : 0.005689;
+      rise_capacitance : 0.005688;
+      rise_capacitance_range (0.005686, 0.00569);
+      fall_capacitance : 0.00569;
+      fall_capacitance_range (0.005689, 0.00569);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1554, 0.259, 0.4389", \
-            "0.3156, 0.4002, 0.5568", \
-            "0.6022, 0.6529, 0.7744" \
+            "0.1436, -0.01363, -0.3078", \
+            "0.3083, 0.1484, -0.1459", \
+            "0.6454, 0.4848, 0.1875" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1624, 0.1015, 0.07529", \
-            "0.303, 0.2186, 0.1684", \
-            "0.565, 0.4111, 0.2983" \
+            "0.156, 0.0191, -0.215", \
+            "0.3151, 0.1757, -0.06141", \
+            "0.6485, 0.5067, 0.2623" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07066, -0.1762, -0.3148", \
-            "-0.1944, -0.2947, -0.419", \
-            "-0.3539, -0.4839, -0.5899" \
+            "-0.01237, 0.1263, 0.4047", \
+            "-0.1708, -0.03316, 0.2405", \
+            "-0.4886, -0.352, -0.0839" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03948, 0.0005, 0.03935", \
-            "-0.1401, -0.1061, -0.06587", \
-            "-0.2477, -0.2131, -0.1641" \
+            "-0.07484, 0.04784, 0.2733", \
+            "-0.2301, -0.1066, 0.1192", \
+            "-0.5402, -0.4165, -0.1908" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03806;
-      rise_capacitance : 0.03803;
-      rise_capacitance_range (0.03555, 0.04051);
-      fall_capacitance : 0.0381;
-      fall_capacitance_range (0.03572, 0.04046);
+      capacitance : 0.02488;
+      rise_capacitance : 0.02488;
+      rise_capacitance_range (0.02488, 0.02488);
+      fall_capacitance : 0.02489;
+      fall_capacitance_range (0.02489, 0.02489);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -56,39 +56,39 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     index_2 ("0.0186, 0.3294, 1.263");
   }
   cell (flintmux_sermux_2) {
-    area : 92.5344;
+    area : 152.4096;
     cell_footprint : "sermux";
-    cell_leakage_power : 794.1;
+    cell_leakage_power : 1989;
     leakage_power () {
-      value : 870.1;
+      value : 2078;
       when : "!D0&!D1&!CK";
     }
     leakage_power () {
-      value : 858.2;
+      value : 1836;
       when : "!D0&!D1&CK";
     }
     leakage_power () {
-      value : 775.5;
+      value : 2118;
       when : "!D0&D1&!CK";
     }
     leakage_power () {
-      value : 837.6;
+      value : 1920;
       when : "!D0&D1&CK";
     }
     leakage_power () {
-      value : 888.8;
+      value : 2163;
       when : "D0&!D1&!CK";
     }
     leakage_power () {
-      value : 795.4;
+      value : 1876;
       when : "D0&!D1&CK";
     }
     leakage_power () {
-      value : 673.3;
+      value : 2082;
       when : "D0&D1&!CK";
     }
     leakage_power () {
-      value : 653.8;
+      value : 1839;
       when : "D0&D1&CK";
     }
     pin (Y) {
@@ -104,44 +104,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1663, 0.1773, 0.2083, 0.2829, 0.4489, 0.725", \
-            "0.1994, 0.2105, 0.2415, 0.3164, 0.4844, 0.7596", \
-            "0.2588, 0.2698, 0.3007, 0.3756, 0.5429, 0.8183", \
-            "0.3797, 0.3909, 0.422, 0.4967, 0.6628, 0.938", \
-            "0.4442, 0.4557, 0.4869, 0.5617, 0.7279, 1.003" \
+            "0.2166, 0.2329, 0.2784, 0.3834, 0.6146, 0.9987", \
+            "0.2589, 0.2752, 0.3207, 0.4262, 0.6595, 1.043", \
+            "0.3515, 0.3678, 0.4134, 0.5188, 0.7512, 1.135", \
+            "0.5927, 0.6091, 0.6546, 0.7602, 0.9915, 1.374", \
+            "0.8199, 0.8364, 0.882, 0.9873, 1.219, 1.602" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02347, 0.03245, 0.06852, 0.1729, 0.4123, 0.8121", \
-            "0.02333, 0.03231, 0.06857, 0.1731, 0.4125, 0.8121", \
-            "0.02333, 0.0323, 0.0685, 0.1731, 0.4124, 0.8122", \
-            "0.02416, 0.03302, 0.06889, 0.1732, 0.4128, 0.8121", \
-            "0.02526, 0.03401, 0.06934, 0.1733, 0.4129, 0.8121" \
+            "0.03602, 0.04941, 0.09979, 0.2432, 0.5748, 1.13", \
+            "0.03616, 0.04953, 0.09993, 0.2433, 0.5751, 1.129", \
+            "0.03631, 0.0497, 0.1001, 0.2434, 0.5751, 1.129", \
+            "0.03708, 0.05031, 0.1004, 0.2436, 0.5753, 1.13", \
+            "0.03796, 0.05105, 0.1007, 0.2436, 0.5751, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1656, 0.1767, 0.2055, 0.2674, 0.3999, 0.6201", \
-            "0.2176, 0.2287, 0.2576, 0.3197, 0.4537, 0.6731", \
-            "0.33, 0.3413, 0.3705, 0.4325, 0.565, 0.7853", \
-            "0.6066, 0.6206, 0.6534, 0.7169, 0.8489, 1.068", \
-            "0.8289, 0.8461, 0.885, 0.9521, 1.085, 1.304" \
+            "0.2172, 0.2319, 0.2685, 0.3379, 0.4745, 0.6956", \
+            "0.2596, 0.2745, 0.311, 0.3809, 0.5197, 0.7397", \
+            "0.3523, 0.3671, 0.4037, 0.4734, 0.6113, 0.8314", \
+            "0.5898, 0.6046, 0.6412, 0.7111, 0.8473, 1.067", \
+            "0.8108, 0.8256, 0.8621, 0.9319, 1.068, 1.289" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02409, 0.03201, 0.05958, 0.1353, 0.3119, 0.6086", \
-            "0.02441, 0.03234, 0.05986, 0.1355, 0.3121, 0.6086", \
-            "0.02588, 0.0336, 0.0606, 0.1358, 0.312, 0.6085", \
-            "0.03856, 0.04555, 0.0691, 0.1394, 0.3131, 0.6087", \
-            "0.05367, 0.06148, 0.08353, 0.148, 0.316, 0.6096" \
+            "0.03695, 0.04635, 0.07596, 0.1502, 0.3221, 0.6167", \
+            "0.03702, 0.04645, 0.07615, 0.1503, 0.3225, 0.6165", \
+            "0.037, 0.04642, 0.07613, 0.1503, 0.3225, 0.6165", \
+            "0.03713, 0.04659, 0.07637, 0.1508, 0.3225, 0.6166", \
+            "0.03683, 0.04638, 0.0762, 0.1509, 0.3228, 0.6168" \
           );
         }
       }
@@ -153,44 +153,44 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1697, 0.1808, 0.2118, 0.2864, 0.4522, 0.7283", \
-            "0.2188, 0.23, 0.2611, 0.3359, 0.5028, 0.7782", \
-            "0.3351, 0.3467, 0.3781, 0.4528, 0.6186, 0.894", \
-            "0.6366, 0.6514, 0.6864, 0.761, 0.9259, 1.201", \
-            "0.8812, 0.9003, 0.9435, 1.021, 1.185, 1.459" \
+            "0.2151, 0.231, 0.2758, 0.3809, 0.6129, 0.9973", \
+            "0.2543, 0.2702, 0.3152, 0.4207, 0.6555, 1.039", \
+            "0.3438, 0.3597, 0.4046, 0.5099, 0.7419, 1.126", \
+            "0.5691, 0.585, 0.63, 0.7351, 0.9675, 1.351", \
+            "0.737, 0.7529, 0.7978, 0.9031, 1.135, 1.519" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02358, 0.03253, 0.06857, 0.173, 0.4124, 0.8121", \
-            "0.02396, 0.03291, 0.06876, 0.1731, 0.4125, 0.8121", \
-            "0.02601, 0.03463, 0.0696, 0.1734, 0.4127, 0.8121", \
-            "0.0388, 0.04696, 0.0768, 0.1753, 0.413, 0.812", \
-            "0.05589, 0.06569, 0.0932, 0.1815, 0.4143, 0.8126" \
+            "0.03432, 0.04785, 0.0988, 0.2431, 0.575, 1.13", \
+            "0.03442, 0.04788, 0.09888, 0.2432, 0.5752, 1.13", \
+            "0.03444, 0.04788, 0.09893, 0.2433, 0.5754, 1.13", \
+            "0.03444, 0.04796, 0.09893, 0.2433, 0.5755, 1.13", \
+            "0.03454, 0.04805, 0.099, 0.2433, 0.5753, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1706, 0.1817, 0.2105, 0.2723, 0.405, 0.6261", \
-            "0.2087, 0.2197, 0.2486, 0.3108, 0.4458, 0.6651", \
-            "0.284, 0.295, 0.3239, 0.3859, 0.5196, 0.739", \
-            "0.4718, 0.4829, 0.5118, 0.5738, 0.7066, 0.9259", \
-            "0.6644, 0.6757, 0.7048, 0.7669, 0.8998, 1.119" \
+            "0.2239, 0.2389, 0.2754, 0.3446, 0.4809, 0.7019", \
+            "0.263, 0.278, 0.3146, 0.3843, 0.5232, 0.7431", \
+            "0.3523, 0.3673, 0.404, 0.4734, 0.6096, 0.8296", \
+            "0.5794, 0.5944, 0.6312, 0.7006, 0.8372, 1.057", \
+            "0.7505, 0.7656, 0.8024, 0.8721, 1.009, 1.229" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02398, 0.03189, 0.0595, 0.1352, 0.3119, 0.6086", \
-            "0.02397, 0.03192, 0.05952, 0.1355, 0.3122, 0.6086", \
-            "0.02396, 0.03186, 0.05948, 0.1355, 0.3121, 0.6086", \
-            "0.02454, 0.03245, 0.05984, 0.1354, 0.3123, 0.6086", \
-            "0.02537, 0.03319, 0.06036, 0.1358, 0.3123, 0.6087" \
+            "0.03836, 0.0477, 0.07712, 0.1511, 0.3229, 0.6173", \
+            "0.03842, 0.04781, 0.07732, 0.1512, 0.3235, 0.6173", \
+            "0.03858, 0.04792, 0.07744, 0.1513, 0.3234, 0.6174", \
+            "0.039, 0.04832, 0.0777, 0.1517, 0.3233, 0.6174", \
+            "0.03944, 0.04872, 0.07798, 0.1519, 0.3235, 0.6175" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.04443, 0.04475, 0.04544, 0.0462, 0.04644, 0.04616", \
-            "0.04261, 0.0429, 0.04359, 0.04432, 0.04476, 0.04487", \
-            "0.04389, 0.04415, 0.04477, 0.04537, 0.04572, 0.04583", \
-            "0.05952, 0.0599, 0.06119, 0.06279, 0.06347, 0.06367", \
-            "0.08931, 0.08939, 0.09017, 0.09184, 0.09344, 0.09383" \
+            "0.1481, 0.149, 0.1497, 0.1504, 0.1516, 0.1499", \
+            "0.145, 0.1452, 0.1458, 0.1475, 0.1458, 0.1459", \
+            "0.1467, 0.1469, 0.1475, 0.1485, 0.1508, 0.151", \
+            "0.1889, 0.1895, 0.1908, 0.1921, 0.1926, 0.193", \
+            "0.268, 0.2684, 0.2699, 0.2717, 0.2728, 0.2734" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03969, 0.04009, 0.04091, 0.04162, 0.04178, 0.04147", \
-            "0.03784, 0.03822, 0.03906, 0.03978, 0.04021, 0.04025", \
-            "0.03952, 0.03983, 0.04054, 0.04115, 0.04166, 0.04149", \
-            "0.05632, 0.05663, 0.05778, 0.05906, 0.05954, 0.05979", \
-            "0.08644, 0.08646, 0.08716, 0.08854, 0.08964, 0.08986" \
+            "0.1509, 0.1526, 0.1534, 0.1539, 0.1546, 0.1528", \
+            "0.1485, 0.1488, 0.1495, 0.1508, 0.1493, 0.1491", \
+            "0.1502, 0.1505, 0.1512, 0.152, 0.1534, 0.1534", \
+            "0.1924, 0.193, 0.1944, 0.1955, 0.196, 0.1964", \
+            "0.2714, 0.2719, 0.2733, 0.2751, 0.276, 0.2766" \
           );
         }
       }
@@ -223,11 +223,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D0) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.006112;
-      rise_capacitance : 0.006178;
-      rise_capacitance_range (0.005509, 0.006848);
-      fall_capacitance : 0.006046;
-      fall_capacitance_range (0.00537, 0.006722);
+      capacitance : 0.005883;
+      rise_capacitance : 0.005882;
+      rise_capacitance_range (0.005877, 0.005886);
+      fall_capacitance : 0.005885;
+      fall_capacitance_range (0.005882, 0.005888);
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0753, 0.04727, 0.1088", \
-            "0.1955, 0.1334, 0.09094", \
-            "0.403, 0.2772, 0.1989" \
+            "0.1258, 0.003175, -0.1923", \
+            "0.2659, 0.1428, -0.05366", \
+            "0.5399, 0.4148, 0.2107" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.134, 0.2227, 0.3547", \
-            "0.2512, 0.3175, 0.4273", \
-            "0.4619, 0.5088, 0.5973" \
+            "0.07986, -0.06036, -0.2991", \
+            "0.2147, 0.07335, -0.1662", \
+            "0.4768, 0.3323, 0.08903" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01726, 0.02182, 0.1016", \
-            "-0.08421, -0.04936, 0.04074", \
-            "-0.1615, -0.1283, -0.04497" \
+            "-0.05901, 0.04459, 0.2278", \
+            "-0.197, -0.09356, 0.09059", \
+            "-0.4486, -0.3464, -0.1623" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07255, -0.1519, -0.2268", \
-            "-0.1579, -0.2298, -0.2937", \
-            "-0.2784, -0.3867, -0.4246" \
+            "-0.008859, 0.1171, 0.3462", \
+            "-0.1385, -0.01319, 0.2125", \
+            "-0.3716, -0.2512, -0.02838" \
           );
         }
       }
@@ -276,11 +276,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
     pin (D1) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00612;
-      rise_capacitance : 0.006193;
-      rise_capacitance_range (0.005537, 0.00685);
-      fall_capacitance : 0.006046;
-      fall_capacitance_range (0.005371, 0.006722);
+      capacitance : 0.005882;
+      rise_capacitance : 0.005881;
+      rise_capacitance_range (0.005877, 0.005885);
+      fall_capacitance : 0.005883;
+      fall_capacitance_range (0.005881, 0.005885);
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1018, 0.1924, 0.3281", \
-            "0.2285, 0.2961, 0.4075", \
-            "0.4492, 0.5021, 0.5849" \
+            "0.08849, -0.04295, -0.2668", \
+            "0.2265, 0.09384, -0.13", \
+            "0.4979, 0.3637, 0.1378" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1025, 0.06492, 0.1064", \
-            "0.2136, 0.1424, 0.105", \
-            "0.4159, 0.2735, 0.1913" \
+            "0.0937, -0.01832, -0.1985", \
+            "0.2271, 0.1141, -0.06744", \
+            "0.4898, 0.3721, 0.1836" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05252, -0.138, -0.2121", \
-            "-0.1449, -0.2238, -0.2815", \
-            "-0.2703, -0.3963, -0.4253" \
+            "-0.01171, 0.1064, 0.3168", \
+            "-0.1451, -0.02921, 0.1799", \
+            "-0.3956, -0.2829, -0.07553" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03036, -0.000295, 0.04225", \
-            "-0.1013, -0.07104, -0.03084", \
-            "-0.1812, -0.1515, -0.1085" \
+            "-0.04852, 0.05336, 0.2271", \
+            "-0.1798, -0.07661, 0.09725", \
+            "-0.4179, -0.3147, -0.1407" \
           );
         }
       }
@@ -330,11 +330,11 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 2.5074;
-      capacitance : 0.03881;
-      rise_capacitance : 0.0388;
-      rise_capacitance_range (0.03612, 0.04148);
-      fall_capacitance : 0.03882;
-      fall_capacitance_range (0.03626, 0.04139);
+      capacitance : 0.02604;
+      rise_capacitance : 0.02605;
+      rise_capacitance_range (0.02604, 0.02605);
+      fall_capacitance : 0.02604;
+      fall_capacitance_range (0.02604, 0.02604);
     }
     ff (IQD0,IQND0) {
       clocked_on : "CK";

@@ -8,12 +8,12 @@ Bench: D0, D1, CK each through a kit sg13g2_inv_1; Y loaded by a kit sg13g2_inv_
 
 | circuit | corner | average current | static leakage current | clk-to-Q delay | avg. rise/fall time |
 |---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 31.1 uA | 0.64 nA | 220.0 ps | 42.3 ps |
-| flintmux_sermux_1 | slow | 27.8 uA | 4.04 nA | 358.9 ps | 64.8 ps |
-| flintmux_sermux_2 | typ | 33.2 uA | 0.69 nA | 232.0 ps | 44.7 ps |
-| flintmux_sermux_2 | slow | 29.6 uA | 4.32 nA | 377.8 ps | 68.9 ps |
-| flintmux_sermux_1 (cdl) | typ | 19.4 uA | 0.64 nA | 144.4 ps | 35.1 ps |
-| flintmux_sermux_1 (cdl) | slow | 17.1 uA | 4.04 nA | 231.1 ps | 53.3 ps |
+| flintmux_sermux_1 | typ | 128.4 uA | 1.66 nA | 246.5 ps | 60.0 ps |
+| flintmux_sermux_1 | slow | 114.0 uA | 9.72 nA | 397.2 ps | 93.2 ps |
+| flintmux_sermux_2 | typ | 130.8 uA | 1.70 nA | 258.8 ps | 66.6 ps |
+| flintmux_sermux_2 | slow | 116.2 uA | 9.90 nA | 417.0 ps | 103.9 ps |
+| flintmux_sermux_1 (cdl) | typ | 73.2 uA | 1.66 nA | 153.4 ps | 42.9 ps |
+| flintmux_sermux_1 (cdl) | slow | 63.7 uA | 9.72 nA | 242.4 ps | 65.1 ps |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | typ | 30.8 uA | 0.78 nA | 133.2 ps | 55.3 ps |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | slow | 27.2 uA | 4.38 nA | 212.7 ps | 85.0 ps |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | typ | 43.3 uA | 0.78 nA | 159.0 ps | 63.6 ps |
@@ -33,18 +33,18 @@ Thesis Table 4.4, for context only (0.9 V, the thesis's own process and sizing, 
 
 | circuit | corner | area um2 | avg current uA | CK rise -> Y (D0) ps mean / max | CK fall -> Y (D1) ps mean / max | Y rise / fall 10-90 ps | Y rise / fall 20-80 ps | CK pin rise / fall 20-80 ps | leakage min / max nA | bits wrong (active, rest) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_sermux_1 | typ | 88.91 | 31.1 | 227.3 / 242.8 | 215.8 / 223.1 | 46.7 / 37.8 | 28.4 / 24.3 | 197.4 / 129.0 | 0.53 / 0.73 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 | slow | 88.91 | 27.8 | 367.8 / 393.2 | 353.7 / 366.3 | 71.6 / 58.0 | 41.5 / 37.6 | 300.7 / 203.8 | 3.19 / 4.96 | 0 of 24, 0 of 16 |
-| flintmux_sermux_2 | typ | 92.53 | 33.2 | 239.4 / 256.4 | 227.8 / 234.3 | 47.3 / 42.1 | 28.9 / 27.8 | 197.8 / 129.3 | 0.56 / 0.76 | 0 of 24, 0 of 16 |
-| flintmux_sermux_2 | slow | 92.53 | 29.6 | 386.8 / 414.1 | 372.6 / 384.3 | 72.8 / 65.0 | 43.6 / 43.1 | 301.3 / 204.4 | 3.31 / 5.40 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 (cdl) | typ | - | 19.4 | 148.9 / 157.2 | 141.8 / 147.3 | 40.5 / 29.7 | 23.1 / 19.2 | 113.8 / 74.8 | 0.53 / 0.73 | 0 of 24, 0 of 16 |
-| flintmux_sermux_1 (cdl) | slow | - | 17.1 | 236.5 / 249.7 | 227.9 / 237.1 | 61.8 / 44.7 | 33.3 / 28.8 | 169.9 / 116.0 | 3.19 / 4.96 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 | typ | 146.97 | 128.4 | 256.1 / 256.4 | 241.1 / 245.4 | 62.3 / 57.7 | 41.7 / 38.1 | 135.8 / 72.4 | 1.48 / 1.83 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 | slow | 146.97 | 114.0 | 410.2 / 411.4 | 389.7 / 396.2 | 96.3 / 90.1 | 62.7 / 59.0 | 196.5 / 112.3 | 8.60 / 10.87 | 0 of 24, 0 of 16 |
+| flintmux_sermux_2 | typ | 152.41 | 130.8 | 268.4 / 268.8 | 253.3 / 257.9 | 68.4 / 64.8 | 45.3 / 43.7 | 135.8 / 72.4 | 1.53 / 1.88 | 0 of 24, 0 of 16 |
+| flintmux_sermux_2 | slow | 152.41 | 116.2 | 430.0 / 431.3 | 409.6 / 416.1 | 106.5 / 101.2 | 69.5 / 67.8 | 196.6 / 112.3 | 8.84 / 11.11 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 (cdl) | typ | - | 73.2 | 159.4 / 160.0 | 150.0 / 153.4 | 46.5 / 39.4 | 28.9 / 25.0 | 99.4 / 53.5 | 1.48 / 1.84 | 0 of 24, 0 of 16 |
+| flintmux_sermux_1 (cdl) | slow | - | 63.7 | 250.3 / 250.6 | 237.8 / 242.6 | 70.8 / 59.5 | 41.3 / 37.9 | 144.2 / 81.9 | 8.60 / 10.87 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | typ | 85.28 | 30.8 | 137.9 / 164.4 | 130.6 / 132.5 | 55.4 / 55.2 | 37.9 / 35.1 | 68.2 / 37.2 | 0.73 / 0.82 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (sch) | slow | 85.28 | 27.2 | 219.3 / 259.9 | 208.8 / 213.0 | 84.4 / 85.6 | 54.4 / 53.0 | 97.4 / 58.0 | 3.69 / 5.01 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | typ | 85.28 | 43.3 | 164.7 / 204.5 | 155.7 / 165.7 | 63.4 / 63.8 | 44.0 / 41.7 | 71.5 / 41.2 | 0.73 / 0.82 | 0 of 24, 0 of 16 |
 | kit dlhq_1 x2 + mux2_1 + inv_1 (ext) | slow | 85.28 | 38.4 | 263.0 / 325.2 | 249.7 / 267.5 | 97.4 / 99.7 | 65.0 / 63.8 | 101.9 / 64.8 | 3.69 / 5.01 | 0 of 24, 0 of 16 |
 
-Runtime (wall, decks in parallel): typ 500 MHz 29 s, slow 500 MHz 30 s, typ rest 10 s, slow rest 10 s, total 34 s.
+Runtime (wall, decks in parallel): typ 500 MHz 71 s, slow 500 MHz 72 s, typ rest 28 s, slow rest 27 s, total 84 s.
 
 <!-- analysis: hand-written below this line, kept when the tables are regenerated -->
 
@@ -64,30 +64,32 @@ The thesis's figures are 0.9 V figures from another process and stay context onl
 
 This gives the same function as our cells.
 
-## Findings (issue-12 cells, hand-placed t6: generators/sermux_tg.py; no CK input buffer, no data inverters; C2MOS latches with their own clock complements, matched CKB/CKD splitter, transmission-gate mux, output inverter)
+## Findings (issue-12 cells: CK input buffer CK -> ckn -> cki, C2MOS latches with their own clock complements, matched CKB/CKD splitter, transmission-gate mux)
 
-1. **Clock-to-output delay**, extracted against extracted: ours 220 ps typ / 359 ps slow against the kit
-   serialiser's 159 / 255 ps (the buffered block-composed cell before it: 247 / 397 ps). Our hand CDL
-   alone (no parasitics) is 144 / 231 ps, near the kit's schematic (133 / 213 ps): the extracted gap is
-   the cell's wiring (reports/sermux_sizing.md section 5: CK net 9.9 fF of wiring beside its gates).
-2. **The CK pin is heavier than the kit serialiser's.** With no input buffer every clock device sits on
-   the pin: behind one kit sg13g2_inv_1 its 20-80 % rise is 197 ps typ against 72 ps at the kit
-   serialiser's pin (136 ps for the buffered cell before). The eye bench drives CK with a kit inv_4, as a
-   clock tree would; the pin capacitance (38.7 fF typ) is stated in the datasheet and reports/eye.md.
-3. **D0/D1 balance:** CK rise -> Y (D0) is 11 ps slower than CK fall -> Y (D1) at typ extracted
-   (227 / 216 ps), 7 ps in the CDL; the kit serialiser has 9 ps. (With the eye bench's stronger clock
-   driver the mismatch is about +2 ps: reports/eye.md.)
-4. **Energy:** average current 31 uA typ, the kit serialiser's schematic level (31 uA) and below its
-   extracted 43 uA (the buffered cell before: 128 uA). Leakage 0.64 nA typ, 4.0 nA slow, against the
-   kit's 0.78 / 4.4 nA.
-5. **Area:** 88.91 um2 (sermux_1; 146.97 for the buffered cell before) against 85.28 um2 (two dlhq_1,
-   inv_1, mux2_1).
-6. **sermux_2** (three output fingers) is slower here: the bench load is one inverter. It wins from about
-   40 fF (reports/eye.md).
+1. **Clock-to-output delay**, extracted against extracted: ours 247 ps typ / 397 ps slow against the kit
+   serialiser's 159 / 255 ps. Our hand CDL alone (no parasitics) is 153 / 242 ps, about the kit's
+   schematic (133 / 213 ps): the two buffer inverters add about 30 ps of latency to the CDL, and buy
+   a light CK pin and a local driver for the internal clock wire.
+2. **The CK pin is light now.** Its driver here is one kit sg13g2_inv_1; the pin carries only the
+   buffer's first inverter (6 fingers) and its input bar: the pin's 20-80 % rise is 136 ps typ (351 ps
+   before the buffer) against 72 ps at the kit serialiser's pin, and the clock-to-output delay fell from
+   254 to 247 ps typ although the path has two more stages.
+3. **D0/D1 balance:** CK rise -> Y (D0) is 15 ps slower than CK fall -> Y (D1) at typ extracted
+   (256 / 241 ps; 25 ps before the buffer), 9 ps in the CDL; the kit serialiser has 9 ps. (With the eye
+   bench's stronger clock driver the mismatch is +0.5 ps: reports/eye.md.)
+4. **Energy is the cost:** average current 128 uA typ against 46 uA before the buffer and 43 uA for the
+   extracted kit serialiser; the 6 + 12 buffer fingers and the internal clock wire switch on every CK edge
+   (the CDL alone draws 73 uA). Leakage doubled with the buffer's width: 1.66 nA against the kit's
+   0.78 nA typ, 9.7 against 4.4 nA slow.
+5. **Area:** 146.97 um2 (sermux_1; 107.05 before the buffer) against 85.28 um2 (two dlhq_1, inv_1,
+   mux2_1).
+6. **sermux_2** (one more output finger) is slower here: the bench load is one inverter, and its larger
+   output inverter only loads the mux node. It wins from about 40 fF (reports/eye.md).
 
 ## Suggestions
 
-1. The CK trunk is the remaining wiring: both latches on one side of the core would end it at the
-   splitter, shorter and off the core's Metal2 levels (reports/sermux_sizing.md section 5); extraction
-   still adds about 50 % to the CDL's clock-to-output delay.
-2. Where the CK pin must be lighter, a small CK input stage buys it back at the latency the t6 saved.
+1. A hand-placed layout (local Metal1 for CK, CKB/CKD, the mux node and the latch nodes) is where the
+   remaining gap is: extraction adds about 60 % to the CDL's clock-to-output delay.
+2. The CK input buffer costs most of the energy: a smaller buffer (4 / 8 fingers) loses little at typ
+   (reports/sermux_sizing.md, section 3) and would be the choice where energy per bit matters more than
+   the slow-corner eye.
