@@ -178,15 +178,20 @@ further (8-9 fF). The clocked-inverter mux candidates lose already at schematic 
 
 ## 5. Hand-placed t6 (issue 12, this session): flintmux/layout/generators/sermux_tg.py
 
-The t6 topology drawn by hand-placement instead of the stage blocks. **This is the library
-serialiser now** (`flintmux_sermux_1` / `_2`, generators/sermux_tg.py): it beats the block-composed
-cell on maximum rate (both corners, both drives), DDJ, energy (43 against 161 fJ/bit) and area (89
-against 147 um2), and x1 on |DCD r/f|. Its costs, stated: the CK pin is heavier (38.7 fF against
-26.1, typ, our charge measurement; the kit-built reference's 10.2), because the CK input buffer
-is gone, and the x2's DCD r/f at 4 Gb/s typ is 0.8 ps worse. The helper who drew it first kept the
-block-composed cell on those two costs; the lead took the t6 into the library (the rate, energy
-and area gains outweigh a CK pin that a clock driver sized for it absorbs). reports/eye.md holds
-the library run of it beside the kit references.
+The t6 topology drawn by hand-placement instead of the stage blocks. **A study, not the library
+cell**: it beats `flintmux_sermux_1` / `_2` on maximum rate (both corners, both drives), DDJ, energy
+and area, and x1 on |DCD r/f|, but its CK pin is heavier (38.7 fF against 26.1, typ, our charge
+measurement) and the x2's DCD r/f at 4 Gb/s typ is 0.8 ps worse, so by the issue's cost rule the
+library keeps the block-composed cell. The library integration (cell entries, hand CDLs, LEF, eye
+claims at 7 / 4 and 6.5 / 4 Gb/s, sermux tests passing) is on branch `sermux2_lib` (no Liberty,
+no eye.md there).
+
+**Block routing (lead, this session):** taken into the library once, the t6 failed the tx4 block:
+OpenROAD's pin access found no access point for D0 (`[ERROR DRT-0073] No access point for
+u_ser_a/D0 (flintmux_sermux_1)`): the pin bar sits under the cell's Metal2 levels (y 0.7-0.9 and
+1.265-1.465 um over the whole latch) with Metal1 neighbours 0.18 / 0.22 um away, so neither a Via1
+nor a planar Metal1 escape fits. The library keeps the block-composed cell until the t6's pins sit on
+free Metal2 tracks (the next draw must leave a Metal2 column above each pin, as the kit's cells do).
 
 49 sites (23.52 x 3.78 um, 88.9 um2; x2 with three output fingers 92.5 um2; the library cell 81
 sites, 147 / 152 um2), kit DRC 0, LVS match against bench/sermux_alt/flintmux_sermux_tg.cdl
