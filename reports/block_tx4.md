@@ -6,6 +6,14 @@ These figures come from one run on 2 cores (`taskset -c 6,7`), ORFS on ihp-sg13g
 16 Dec 2026 (after the sermux CK-cap, NAND/NOR tbuf_16 and Liberty-convention redesigns), with the cells and Liberty in the work tree at that time.
 
 
+**Update, 16 Dec 2026 20:10 (lead, integration of issues 13, 15, 16, 18, 19, 20; every cell's Liberty with
+the active input driver of issue 15).** `python -m flintmux.block` on 8 shared cores: DRC 0, LVS match,
+STA min period 0.669 ns typ (**2.99 Gb/s**) / 1.425 ns slow (**1.40 Gb/s**), hold +0.045 / +0.134 ns;
+gate-level sims pass at 1.5 ns and at 0.702 ns (5 % above the typ limit), fail at 0.468 ns as intended.
+The limits fell from 3.52 / 1.54 Gb/s because the Liberty now takes each input from the kit buf_1's
+output stage (the kit's own convention), which reads every arc a few per cent slower than the ideal
+ramp did; the cells did not change.
+
 **Update, 16 Dec 2026 18:00 (issue 20: matched clock path of our delay cells, commit e4f793f).** The divider branch now
 carries a `flintmux_dly4_1` (after its tbuf_4) and the final branch the tunable `flintmux_dlyt_1`, biased by the
 block's `flintmux_dlybias_1` (control = port `vctrl`); `ser` is pinned on the left edge (blocks/tx4/io.tcl) for the

@@ -13,9 +13,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 6.12 / 5.81 |
-| D1 | input | 6.12 / 5.81 |
-| CK | input | 38.71 / 37.96 |
+| D0 | input | 5.88 / 5.69 |
+| D1 | input | 5.88 / 5.69 |
+| CK | input | 26.04 / 24.88 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -27,9 +27,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 ## Physical
 
-- Size 23.52 x 3.78 um = 88.91 um2 (49 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 22 sg13_lv_nmos (26 gate fingers, total W 15.69 um), 22 sg13_lv_pmos (26 gate fingers, total W 21.43 um).
-- Drawn by `flintmux.layout.generators.sermux_tg.sermux_tg` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 38.88 x 3.78 um = 146.97 um2 (81 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 25 sg13_lv_nmos (45 gate fingers, total W 30.44 um), 25 sg13_lv_pmos (45 gate fingers, total W 43.82 um).
+- Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_sermux_1](../../build/datasheets/flintmux_sermux_1.png)
@@ -40,23 +40,23 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 182.4 / 186.1 | 34.7 / 31.5 | 281.2 / 282.3 |
-| CK -> Y | falling_edge | 192.1 / 185.7 | 34.9 / 31.2 | 291.5 / 285.0 |
+| CK -> Y | rising_edge | 240.3 / 239.0 | 48.9 / 44.0 | 373.7 / 369.3 |
+| CK -> Y | falling_edge | 237.4 / 244.5 | 47.0 / 44.8 | 367.5 / 378.9 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 86.4 / 155.4 | 137.7 / 230.9 |
-| D0 vs CK | hold_rising | -20.4 / -85.9 | -24.9 / -117.9 |
-| D1 vs CK | setup_falling | 122.6 / 109.1 | 183.5 / 170.4 |
-| D1 vs CK | hold_falling | -71.0 / -35.7 | -94.1 / -44.8 |
+| D0 vs CK | setup_rising | 124.2 / 80.4 | 201.2 / 135.1 |
+| D0 vs CK | hold_rising | -62.6 / -12.6 | -92.8 / -14.6 |
+| D1 vs CK | setup_falling | 88.0 / 93.9 | 142.2 / 154.8 |
+| D1 vs CK | hold_falling | -15.7 / -52.7 | -17.3 / -79.4 |
 
 ## Power
 
-- Leakage (mean over input states): 734.0 pW typ, 4223.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 1945.0 pW typ, 10360.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
-- Claimed rate: 7 Gb/s typ, 4 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
+- Claimed rate: 6 Gb/s typ, 3.5 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
 - Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
@@ -71,6 +71,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_1 | 88.91 | CK -> Y | 182.4 / 186.1 | 38.71 |
+| flintmux_sermux_1 | 146.97 | CK -> Y | 240.3 / 239.0 | 26.04 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |

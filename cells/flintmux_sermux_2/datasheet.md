@@ -13,9 +13,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 | pin | direction | capacitance fF (typ / slow) |
 |---|---|---|
-| D0 | input | 6.11 / 5.81 |
-| D1 | input | 6.12 / 5.81 |
-| CK | input | 38.81 / 38.06 |
+| D0 | input | 5.88 / 5.69 |
+| D1 | input | 5.88 / 5.69 |
+| CK | input | 26.04 / 24.88 |
 | Y | output | - |
 | VDD, VSS | supply (Metal1 rails, abutting) | - |
 
@@ -27,9 +27,9 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 
 ## Physical
 
-- Size 24.48 x 3.78 um = 92.53 um2 (51 CoreSites), row cell on CoreSite, taps in the rails.
-- Devices (hand-written CDL, the LVS reference): 22 sg13_lv_nmos (27 gate fingers, total W 16.43 um), 22 sg13_lv_pmos (27 gate fingers, total W 22.55 um).
-- Drawn by `flintmux.layout.generators.sermux_tg.sermux_tg` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
+- Size 40.32 x 3.78 um = 152.41 um2 (84 CoreSites), row cell on CoreSite, taps in the rails.
+- Devices (hand-written CDL, the LVS reference): 25 sg13_lv_nmos (46 gate fingers, total W 31.18 um), 25 sg13_lv_pmos (46 gate fingers, total W 44.42 um).
+- Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
 - Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
 
 ![layout of flintmux_sermux_2](../../build/datasheets/flintmux_sermux_2.png)
@@ -40,23 +40,23 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| CK -> Y | rising_edge | 190.7 / 197.6 | 32.4 / 32.1 | 294.5 / 299.5 |
-| CK -> Y | falling_edge | 200.6 / 197.0 | 32.7 / 31.9 | 305.0 / 301.9 |
+| CK -> Y | rising_edge | 249.9 / 249.0 | 49.5 / 46.4 | 389.3 / 384.8 |
+| CK -> Y | falling_edge | 246.8 / 254.6 | 47.9 / 47.7 | 382.9 / 394.5 |
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 84.3 / 154.6 | 135.9 / 229.3 |
-| D0 vs CK | hold_rising | -20.1 / -89.1 | -26.0 / -119.3 |
-| D1 vs CK | setup_falling | 123.5 / 109.6 | 181.9 / 170.2 |
-| D1 vs CK | hold_falling | -70.4 / -34.5 | -93.8 / -45.7 |
+| D0 vs CK | setup_rising | 127.6 / 79.3 | 205.0 / 131.9 |
+| D0 vs CK | hold_rising | -62.5 / -9.2 | -92.1 / -9.5 |
+| D1 vs CK | setup_falling | 89.1 / 95.9 | 144.3 / 158.2 |
+| D1 vs CK | hold_falling | -13.3 / -51.5 | -14.4 / -78.1 |
 
 ## Power
 
-- Leakage (mean over input states): 794.1 pW typ, 4528.0 pW slow. Internal energy tables are in the Liberty.
+- Leakage (mean over input states): 1989.0 pW typ, 10550.0 pW slow. Internal energy tables are in the Liberty.
 
 ## Eye (PRBS7, Magic-extracted, bench/eye.py, 10 fF + kit sg13g2_inv_2 on Y)
 
-- Claimed rate: 6.5 Gb/s typ, 4 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
+- Claimed rate: 5.5 Gb/s typ, 3.5 Gb/s slow. `make check` (tests/test_eye.py) runs the eye bench there at both corners beside the kit-built serialiser `kitref_sermux_ebufn` (2 x sg13g2_dlhq_1 + sg13g2_mux2_1 + sg13g2_ebufn_2) and fails on a bit error, or where this cell's DDJ or |DCD rise/fall| is worse than the kit's.
 - Measured figures, maximum rates, energy per bit and the comparison: reports/eye.md; goal figures not met: reports/unmet.toml.
 
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
@@ -71,6 +71,6 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_sermux_2 | 92.53 | CK -> Y | 190.7 / 197.6 | 38.81 |
+| flintmux_sermux_2 | 152.41 | CK -> Y | 249.9 / 249.0 | 26.04 |
 | sg13g2_dlhq_1 | 30.84 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
 | sg13g2_mux2_1 | 18.14 | (building block of the kit serialiser; see reports/thesis_detff.md) | - | - |
