@@ -420,7 +420,7 @@ nets' capacitance costs the rate, and the rate at every wiring capacitor scaled 
 the serialiser topology study (`python -m bench.sermux_alt`, candidate CDLs in `bench/sermux_alt/`,
 reports/sermux_sizing.md section 4: other topologies at schematic level and drawn from the stage blocks;
 section 5: the hand-placed t6, `--variant tg`, generators/sermux_tg.py, a study beside the library
-cell: faster and leaner but a heavier CK pin),
+cell: faster and leaner but a heavier CK pin, and its D0 pin has no router access in the tx4 block yet),
 the Liberty in context (`python -m bench.in_context`, reports/liberty_in_context.md: cells
 behind a real kit inverter against their Liberty at the pin slew it produces, ours and the
 kit's), and where the characterization time goes (reports/char_speed.md).

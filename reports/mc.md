@@ -29,8 +29,8 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 70 |
 | flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 80 |
 | flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 103 |
-| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 330 |
-| flintmux_sermux_2 | slow | mismatch | 200 | 16 | 359 |
+| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 544 |
+| flintmux_sermux_2 | slow | mismatch | 200 | 16 | 316 |
 | flintmux_dly2_1 | slow | mismatch | 200 | 16 | 17 |
 | flintmux_dly4_1 | slow | mismatch | 200 | 16 | 30 |
 | flintmux_dly8_1 | slow | mismatch | 200 | 16 | 60 |
@@ -134,18 +134,18 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_4 | A1 -> X | fall | 40 | 247.1 | 247.4 | 3.45 | 10.4 | 1.4 % | 238.8 | 256.5 | 200 |
 | flintmux_mux2tg_4 | S -> X | rise | 40 | 282.8 | 283.0 | 4.32 | 13.0 | 1.5 % | 269.4 | 298.2 | 200 |
 | flintmux_mux2tg_4 | S -> X | fall | 40 | 291.5 | 291.4 | 3.73 | 11.2 | 1.3 % | 282.1 | 302.9 | 200 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 286.3 | 286.4 | 4.14 | 12.4 | 1.4 % | 274.6 | 296.1 | 200 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 283.9 | 284.4 | 4.12 | 12.4 | 1.4 % | 274.5 | 296.8 | 200 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 291.5 | 292.0 | 4.62 | 13.9 | 1.6 % | 277.4 | 302.4 | 200 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 284.0 | 284.3 | 4.58 | 13.7 | 1.6 % | 271.3 | 299.2 | 200 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | -7.6 | -7.5 | 3.89 | 11.7 | - | -19.0 | 3.7 | 200 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -2.2 | -2.1 | 4.48 | 13.5 | - | -17.8 | 11.1 | 200 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 319.2 | 319.0 | 4.21 | 12.6 | 1.3 % | 307.5 | 330.4 | 200 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 313.6 | 313.7 | 4.89 | 14.7 | 1.6 % | 300.1 | 325.6 | 200 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 321.5 | 321.8 | 5.18 | 15.5 | 1.6 % | 309.1 | 340.5 | 200 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 317.2 | 316.9 | 4.39 | 13.2 | 1.4 % | 307.6 | 330.2 | 200 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | -7.9 | -8.1 | 3.41 | 10.2 | - | -18.8 | 0.1 | 200 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -2.0 | -2.1 | 3.74 | 11.2 | - | -11.8 | 8.1 | 200 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 374.3 | 374.5 | 4.08 | 12.2 | 1.1 % | 363.1 | 384.9 | 200 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 365.3 | 366.0 | 4.35 | 13.1 | 1.2 % | 354.0 | 377.0 | 200 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 362.2 | 362.0 | 4.42 | 13.3 | 1.2 % | 351.8 | 375.4 | 200 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 361.3 | 361.4 | 3.96 | 11.9 | 1.1 % | 352.9 | 371.3 | 200 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | 3.1 | 3.9 | 6.13 | 18.4 | - | -16.5 | 19.6 | 200 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -13.0 | -13.1 | 4.89 | 14.7 | - | -27.7 | 0.5 | 200 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 416.9 | 416.5 | 5.04 | 15.1 | 1.2 % | 400.3 | 430.6 | 200 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 416.1 | 416.3 | 5.35 | 16.1 | 1.3 % | 402.0 | 432.0 | 200 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 408.2 | 408.1 | 5.14 | 15.4 | 1.3 % | 396.9 | 423.1 | 200 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 408.2 | 407.8 | 4.40 | 13.2 | 1.1 % | 396.8 | 419.1 | 200 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | 7.9 | 8.2 | 6.57 | 19.7 | - | -9.6 | 23.2 | 200 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -8.7 | -8.7 | 5.37 | 16.1 | - | -27.2 | 6.4 | 200 |
 | flintmux_dly2_1 | A -> X | rise | 10 | 537.4 | 537.1 | 8.55 | 25.7 | 1.6 % | 511.7 | 559.5 | 200 |
 | flintmux_dly2_1 | A -> X | fall | 10 | 671.2 | 672.3 | 9.04 | 27.1 | 1.3 % | 650.1 | 700.6 | 200 |
 | flintmux_dly4_1 | A -> X | rise | 10 | 1272.9 | 1273.8 | 14.69 | 44.1 | 1.2 % | 1231.8 | 1320.3 | 200 |
