@@ -18,8 +18,8 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_1 | typ | process+mismatch | 300 | 16 | 113 |
 | flintmux_mux2tg_2 | typ | process+mismatch | 300 | 16 | 132 |
 | flintmux_mux2tg_4 | typ | process+mismatch | 300 | 16 | 173 |
-| flintmux_sermux_1 | typ | process+mismatch | 300 | 16 | 605 |
-| flintmux_sermux_2 | typ | process+mismatch | 300 | 16 | 563 |
+| flintmux_sermux_1 | typ | process+mismatch | 300 | 16 | 549 |
+| flintmux_sermux_2 | typ | process+mismatch | 300 | 16 | 525 |
 | flintmux_dly2_1 | typ | process+mismatch | 300 | 16 | 25 |
 | flintmux_dly4_1 | typ | process+mismatch | 300 | 16 | 48 |
 | flintmux_dly8_1 | typ | process+mismatch | 300 | 16 | 97 |
@@ -29,7 +29,7 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 70 |
 | flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 80 |
 | flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 103 |
-| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 544 |
+| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 332 |
 | flintmux_sermux_2 | slow | mismatch | 200 | 16 | 316 |
 | flintmux_dly2_1 | slow | mismatch | 200 | 16 | 17 |
 | flintmux_dly4_1 | slow | mismatch | 200 | 16 | 30 |
@@ -75,18 +75,18 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_4 | A1 -> X | fall | 40 | 174.7 | 176.4 | 13.59 | 40.8 | 7.7 % | 144.8 | 228.9 | 300 |
 | flintmux_mux2tg_4 | S -> X | rise | 40 | 186.8 | 188.3 | 13.23 | 39.7 | 7.0 % | 154.2 | 234.7 | 300 |
 | flintmux_mux2tg_4 | S -> X | fall | 40 | 192.5 | 194.1 | 13.28 | 39.8 | 6.8 % | 164.7 | 244.6 | 300 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 187.5 | 188.0 | 12.53 | 37.6 | 6.7 % | 155.6 | 237.5 | 300 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 185.1 | 185.3 | 12.81 | 38.4 | 6.9 % | 150.2 | 230.9 | 300 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 192.9 | 193.5 | 13.84 | 41.5 | 7.2 % | 159.8 | 242.5 | 300 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 188.4 | 188.7 | 12.84 | 38.5 | 6.8 % | 152.1 | 237.2 | 300 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | -7.8 | -8.2 | 3.06 | 9.2 | - | -17.1 | 0.0 | 300 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | 0.8 | 0.7 | 2.63 | 7.9 | - | -6.3 | 8.0 | 300 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 208.8 | 210.0 | 12.67 | 38.0 | 6.0 % | 179.5 | 253.3 | 300 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 203.9 | 204.7 | 12.82 | 38.5 | 6.3 % | 174.3 | 247.1 | 300 |
-| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 211.9 | 213.1 | 14.24 | 42.7 | 6.7 % | 180.4 | 259.8 | 300 |
-| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 209.8 | 210.9 | 12.93 | 38.8 | 6.1 % | 179.9 | 252.9 | 300 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | -8.0 | -8.4 | 3.19 | 9.6 | - | -24.3 | -0.7 | 300 |
-| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | 1.0 | 0.9 | 2.85 | 8.6 | - | -13.4 | 7.5 | 300 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 246.5 | 248.9 | 19.10 | 57.3 | 7.7 % | 203.3 | 305.4 | 300 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 242.7 | 244.9 | 16.31 | 48.9 | 6.7 % | 205.1 | 296.1 | 300 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 239.0 | 241.4 | 15.21 | 45.6 | 6.3 % | 202.4 | 287.6 | 300 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 241.7 | 243.8 | 18.51 | 55.5 | 7.6 % | 200.1 | 302.4 | 300 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | 3.7 | 3.5 | 3.49 | 10.5 | - | -6.2 | 11.9 | 300 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -4.8 | -5.1 | 3.33 | 10.0 | - | -14.5 | 3.5 | 300 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 269.4 | 272.8 | 20.23 | 60.7 | 7.4 % | 227.1 | 348.0 | 300 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 267.8 | 270.8 | 17.53 | 52.6 | 6.5 % | 230.5 | 335.7 | 300 |
+| flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 263.6 | 266.8 | 16.65 | 50.0 | 6.2 % | 229.5 | 330.3 | 300 |
+| flintmux_sermux_2 | CK -> Y (D0 slot) | fall | 20 | 264.4 | 267.3 | 19.73 | 59.2 | 7.4 % | 221.8 | 341.9 | 300 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | 4.1 | 3.9 | 3.97 | 11.9 | - | -8.1 | 17.9 | 300 |
+| flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -4.9 | -5.5 | 3.42 | 10.3 | - | -13.3 | 5.9 | 300 |
 | flintmux_dly2_1 | A -> X | rise | 10 | 314.6 | 315.0 | 16.13 | 48.4 | 5.1 % | 271.6 | 377.3 | 300 |
 | flintmux_dly2_1 | A -> X | fall | 10 | 433.8 | 434.6 | 22.05 | 66.2 | 5.1 % | 382.3 | 509.2 | 300 |
 | flintmux_dly4_1 | A -> X | rise | 10 | 798.8 | 797.8 | 31.05 | 93.1 | 3.9 % | 715.1 | 924.7 | 300 |
@@ -134,12 +134,12 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_mux2tg_4 | A1 -> X | fall | 40 | 247.1 | 247.4 | 3.45 | 10.4 | 1.4 % | 238.8 | 256.5 | 200 |
 | flintmux_mux2tg_4 | S -> X | rise | 40 | 282.8 | 283.0 | 4.32 | 13.0 | 1.5 % | 269.4 | 298.2 | 200 |
 | flintmux_mux2tg_4 | S -> X | fall | 40 | 291.5 | 291.4 | 3.73 | 11.2 | 1.3 % | 282.1 | 302.9 | 200 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 374.3 | 374.5 | 4.08 | 12.2 | 1.1 % | 363.1 | 384.9 | 200 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 365.3 | 366.0 | 4.35 | 13.1 | 1.2 % | 354.0 | 377.0 | 200 |
-| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 362.2 | 362.0 | 4.42 | 13.3 | 1.2 % | 351.8 | 375.4 | 200 |
-| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 361.3 | 361.4 | 3.96 | 11.9 | 1.1 % | 352.9 | 371.3 | 200 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | 3.1 | 3.9 | 6.13 | 18.4 | - | -16.5 | 19.6 | 200 |
-| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -13.0 | -13.1 | 4.89 | 14.7 | - | -27.7 | 0.5 | 200 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 381.1 | 381.0 | 4.73 | 14.2 | 1.2 % | 365.9 | 391.6 | 200 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 376.3 | 376.6 | 4.77 | 14.3 | 1.3 % | 366.1 | 388.9 | 200 |
+| flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 369.1 | 368.9 | 4.41 | 13.2 | 1.2 % | 357.2 | 382.3 | 200 |
+| flintmux_sermux_1 | CK -> Y (D0 slot) | fall | 10 | 372.5 | 372.3 | 4.36 | 13.1 | 1.2 % | 361.6 | 384.1 | 200 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | rise | 10 | 7.2 | 7.7 | 5.21 | 15.6 | - | -5.2 | 23.4 | 200 |
+| flintmux_sermux_1 | D0 - D1 slot mismatch | fall | 10 | -8.6 | -8.7 | 5.13 | 15.4 | - | -24.1 | 7.7 | 200 |
 | flintmux_sermux_2 | CK -> Y (D1 slot) | fall | 20 | 416.9 | 416.5 | 5.04 | 15.1 | 1.2 % | 400.3 | 430.6 | 200 |
 | flintmux_sermux_2 | CK -> Y (D0 slot) | rise | 20 | 416.1 | 416.3 | 5.35 | 16.1 | 1.3 % | 402.0 | 432.0 | 200 |
 | flintmux_sermux_2 | CK -> Y (D1 slot) | rise | 20 | 408.2 | 408.1 | 5.14 | 15.4 | 1.3 % | 396.9 | 423.1 | 200 |

@@ -62,9 +62,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| CK -> Y (D1 slot) | 193.5 / 188.0 | 13.84 / 12.53 (41.5 / 37.6) | 292.0 / 286.4 | 4.62 / 4.14 (13.9 / 12.4) |
-| CK -> Y (D0 slot) | 185.3 / 188.7 | 12.81 / 12.84 (38.4 / 38.5) | 284.4 / 284.3 | 4.12 / 4.58 (12.4 / 13.7) |
-| D0 - D1 slot mismatch | -8.2 / 0.7 | 3.06 / 2.63 (9.2 / 7.9) | -7.5 / -2.1 | 3.89 / 4.48 (11.7 / 13.5) |
+| CK -> Y (D1 slot) | 241.4 / 248.9 | 15.21 / 19.10 (45.6 / 57.3) | 368.9 / 381.0 | 4.41 / 4.73 (13.2 / 14.2) |
+| CK -> Y (D0 slot) | 244.9 / 243.8 | 16.31 / 18.51 (48.9 / 55.5) | 376.6 / 372.3 | 4.77 / 4.36 (14.3 / 13.1) |
+| D0 - D1 slot mismatch | 3.5 / -5.1 | 3.49 / 3.33 (10.5 / 10.0) | 7.7 / -8.7 | 5.21 / 5.13 (15.6 / 15.4) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

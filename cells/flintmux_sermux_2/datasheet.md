@@ -62,9 +62,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| CK -> Y (D1 slot) | 213.1 / 210.0 | 14.24 / 12.67 (42.7 / 38.0) | 321.8 / 319.0 | 5.18 / 4.21 (15.5 / 12.6) |
-| CK -> Y (D0 slot) | 204.7 / 210.9 | 12.82 / 12.93 (38.5 / 38.8) | 313.7 / 316.9 | 4.89 / 4.39 (14.7 / 13.2) |
-| D0 - D1 slot mismatch | -8.4 / 0.9 | 3.19 / 2.85 (9.6 / 8.6) | -8.1 / -2.1 | 3.41 / 3.74 (10.2 / 11.2) |
+| CK -> Y (D1 slot) | 266.8 / 272.8 | 16.65 / 20.23 (50.0 / 60.7) | 408.1 / 416.5 | 5.14 / 5.04 (15.4 / 15.1) |
+| CK -> Y (D0 slot) | 270.8 / 267.3 | 17.53 / 19.73 (52.6 / 59.2) | 416.3 / 407.8 | 5.35 / 4.40 (16.1 / 13.2) |
+| D0 - D1 slot mismatch | 3.9 / -5.5 | 3.97 / 3.42 (11.9 / 10.3) | 8.2 / -8.7 | 6.57 / 5.37 (19.7 / 16.1) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
