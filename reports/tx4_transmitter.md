@@ -166,7 +166,10 @@ core), core LVS, the schematic's provenance, the cut ser wire failing LVS, and o
 per corner (typ 2 Gb/s and slow 1.25 Gb/s, 32 PRBS7 bits each, the two in parallel), each required to
 have no bit error, width >= 0.7 UI, and width / height / energy within 0.05 UI / 10 % / 10 % of
 reports/tx4_transmitter.toml (the runs are deterministic: the typ point re-ran to the same 460.9 ps,
-785 mV, 7305.2 fJ/bit).
+785 mV, 7305.2 fJ/bit). On the integrated library (redrawn tri-state cells in the block, the active-driver
+Liberty steering its flow) the same points read typ 0.84 UI, 767 mV, 7579 fJ/bit and slow 0.77 UI, 749 mV,
+8192 fJ/bit, 0 bit errors (fresh clone, 16 Dec 20:58); the [ci] rows hold those, the sweep above is the
+issue-20 branch's block.
 
 **Cost, measured** (`taskset -c 2,3 pytest tests/test_block.py tests/test_transmitter.py`, 2 cores, the
 other helpers' jobs on other cores): 25 passed in 759 s. tests/test_block.py 263 s (its flow fixture,
