@@ -33,20 +33,14 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from flintmux.errors import FlowError  # noqa: E402
+from flintmux.block import flow  # noqa: E402
 
 WORK = ROOT / "build" / "tx_clock"
 FIGURES = ROOT / "cells" / "flintmux_dlyt_1" / "figures.toml"
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 NOMINAL = 0.70
 
-TCL = r"""
-foreach lib {%(libs)s} { read_liberty $lib }
-read_verilog %(netlist)s
-link_design %(top)s
-read_sdc %(sdc)s
-read_spef %(spef)s
-set_propagated_clock [all_clocks]
-create_clock -name clk -period %(period)s [get_ports clk]
+TCL = flow.STA_LOAD_TCL + r"""create_clock -name clk -period %(period)s [get_ports clk]
 set_propagated_clock [get_clocks clk]
 report_checks -to [get_pins u_ser_f/D0] -path_delay max -format full_clock_expanded -digits 4
 foreach end {D0 D1} {

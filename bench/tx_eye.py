@@ -54,6 +54,7 @@ from bench import eye as E  # noqa: E402
 from bench.driver_eye import BOND_PAD_F, MODELS, SECTIONS  # noqa: E402
 from flintmux.conditions import CORNERS as ALL_CORNERS, SHORT  # noqa: E402
 from flintmux.errors import FlowError  # noqa: E402
+from flintmux.block import flow  # noqa: E402
 
 WORK = ROOT / "build" / "tx_eye"
 TERM_CODE = 7          # reports/term_sizing.md: the chosen sizing's typ code (50 ohm at typ)
@@ -134,14 +135,7 @@ def driver_code(corner: str) -> int:
 
 
 # ------------------------------------------------------------------ timing ----
-STA_TCL = r"""
-foreach lib {%(libs)s} { read_liberty $lib }
-read_verilog %(netlist)s
-link_design %(top)s
-read_sdc %(sdc)s
-read_spef %(spef)s
-set_propagated_clock [all_clocks]
-report_checks -to [get_pins u_word0/D] -path_delay max -format full_clock_expanded -digits 4
+STA_TCL = flow.STA_LOAD_TCL + r"""report_checks -to [get_pins u_word0/D] -path_delay max -format full_clock_expanded -digits 4
 report_checks -to [get_pins u_div/D] -path_delay max -format full_clock_expanded -digits 4
 report_checks -to [get_pins u_ser_f/D0] -path_delay min -format full_clock_expanded -digits 4
 report_checks -to [get_pins u_ser_f/D1] -path_delay max -format full_clock_expanded -digits 4

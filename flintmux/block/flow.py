@@ -660,14 +660,18 @@ def lib_files(corner: str, allow_missing: bool = False) -> list[Path]:
     return libs
 
 
-STA_TCL = r"""
+# the routed design as OpenSTA reads it (Liberty, netlist, SDC, parasitics): the start of every
+# STA script on the block (here, bench/tx_clock.py, bench/tx_eye.py)
+STA_LOAD_TCL = r"""
 foreach lib {%(libs)s} { read_liberty $lib }
 read_verilog %(netlist)s
 link_design %(top)s
 read_sdc %(sdc)s
 read_spef %(spef)s
 set_propagated_clock [all_clocks]
-puts "TX4 check_setup"
+"""
+
+STA_TCL = STA_LOAD_TCL + r"""puts "TX4 check_setup"
 check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 3
