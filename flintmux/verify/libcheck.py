@@ -1,0 +1,952 @@
+"""Independent check of a Liberty file against the simulated, Magic-extracted cell (issue 24).
+
+    python -m flintmux.verify.libcheck [--jobs N] [--committed] [FILE.lib ...]
+
+The characterizer (flintmux.char) writes the Liberty; this module never imports it. It
+reads a one-cell Liberty file, rebuilds and extracts the cell (flintmux.verify.kit.extract),
+simulates it in ngspice with decks of its own, and compares what a timer reads, entry by
+entry, with the simulation:
+
+* every timing group (combinational, three-state enable and disable, rising/falling edge):
+  cell_rise, cell_fall, rise_transition, fall_transition at the grid points POINTS of its
+  own axes; an unconditional group against the worst (largest) value over the side states
+  that sensitize it, a ``when`` group against its own state; ``timing_sense`` against the
+  cell's function;
+* every internal_power table at the same points (the mean over the states, as the library
+  states it), and each input pin's passive rise/fall energy;
+* every setup/hold table (both data edges) at CPOINTS, by bracketing: the data edge placed
+  at the table value + the tolerance must be captured, at the value - the tolerance lost;
+* every input pin's capacitance, rise_/fall_capacitance and their ranges;
+* the cell and per-state leakage.
+
+What the Liberty's numbers mean (its conventions, README "Liberty"), re-implemented here:
+delay 50 % in -> 50 % out, transition 20-80 %; the switching input pin driven by the output
+stage of the kit's sg13g2_buf_1, its device multipliers calibrated HERE so that its 20-80 %
+slew into a capacitor of the pin's mean rise (fall) capacitance, measured HERE, is the index
+slew, its gate a linear ramp of slew/0.6; static inputs on ideal sources; a three-state enable
+from an output held at the opposite rail by 10 MOhm; a disable: the output held at VDD/2
+through 1 Ohm, delay to the time its current has fallen to 10 % (transition 90 -> 10 %);
+internal energy = (supply charge - charge into the load on a rising output - static current
+x window) x VDD; pin capacitance = charge from an ideal ramp (slew index 1) / VDD, over every
+state of the other inputs (mean, range min..max); setup/hold: the smallest data-to-clock
+offset (50 % to 50 % at the pins) at which the output takes the captured value with a
+clock-to-output delay at most 10 % above its value with the data far away, and stays there.
+
+Tolerance (TOL): each value within REL (10 %, the statement of work's "within 10 %") of the
+simulation, or within an absolute floor for values near zero; setup/hold within 10 % or 10 ps.
+Simulation windows and step limits are sized from the file's own values (a hint only: an
+output that has not settled is re-run with a longer window), so a wrong table cannot bend
+the measurement. Each file: one ngspice process per round of transients (a round re-runs
+what had not settled), one for each round of the driver calibration.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from flintmux.conditions import CORNERS, PDK_NAME
+from flintmux.errors import FlowError
+from flintmux.logic import Expr
+from flintmux.tools import run, timeout_for
+from flintmux.views import libread
+
+# ---------------------------------------------------------------- tolerances --
+REL = 0.10
+# absolute floors, in the Liberty's units (ns, pF, pJ, pW); energies: a fraction of the
+# point's load energy C VDD^2 (internal energy is a difference of two ~C VDD^2 charges)
+TOL = {
+    "timing": (REL, 0.001),
+    "constraint": (REL, 0.010),
+    "capacitance": (REL, 1e-4),
+    "energy": (REL, 2e-5),
+    "leakage": (REL, 1.0),
+}
+ENERGY_LOAD_FRAC = 0.01
+# grid points (index_1, index_2) of every delay/transition/power table that are simulated:
+# both ends of both axes and two inner points off the diagonal
+POINTS = ((0, 0), (1, 4), (3, 1), (4, 5))
+CPOINTS = ((0, 0), (2, 2))          # of every 3 x 3 setup/hold table
+
+# ----------------------------------------------------------- the conventions --
+DRIVER_CELL = "sg13g2_buf_1"        # kit cell whose output stage drives a switching pin
+DRIVER_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+R_ON, R_OFF = 1e-3, 1e12            # ohm: a closed / open switch
+R_HOLD_Z = 10e6                     # enable: output held at the opposite rail before the edge
+R_MID = 1.0                         # disable: output held at VDD/2
+Z_FRAC = 0.10                       # disable: output current down to 10 %
+SETTLED = 0.02                      # of VDD
+PUSHOUT = 0.10                      # setup/hold: clock-to-output may grow by 10 %
+CAL_TOL = 0.002                     # driver slew within 0.2 % of the index slew
+T_EDGE = 0.1e-9                     # s: first edge of every transient
+ROUNDS = 5                          # window doublings before an item is declared unsettled
+
+WORK = Path("build") / "libcheck"
+
+
+# ------------------------------------------------------------------- results --
+@dataclass
+class Entry:
+    """One Liberty value against the simulation."""
+    place: str
+    kind: str              # a TOL key
+    lib: float
+    sim: float
+    floor: float = 0.0     # extra absolute floor from the place (energies)
+
+    @property
+    def allowed(self) -> float:
+        rel, ab = TOL[self.kind]
+        return max(rel * abs(self.sim), ab, self.floor)
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.lib - self.sim) <= self.allowed
+
+    def __str__(self) -> str:
+        return (f"{self.place}: Liberty {self.lib:.5g}, simulated {self.sim:.5g} "
+                f"({'ok' if self.ok else 'FAIL'}, allowed +-{self.allowed:.3g})")
+
+
+@dataclass
+class Verdict:
+    """One bracket trial verdict (setup/hold) or a structural finding."""
+    place: str
+    ok: bool
+    text: str
+
+    def __str__(self) -> str:
+        return f"{self.place}: {self.text} ({'ok' if self.ok else 'FAIL'})"
+
+
+@dataclass
+class Report:
+    file: str
+    cell: str
+    corner: str
+    entries: list = field(default_factory=list)
+    seconds: float = 0.0
+    transients: int = 0
+
+    @property
+    def failures(self) -> list:
+        return [e for e in self.entries if not e.ok]
+
+    @property
+    def ok(self) -> bool:
+        return not self.failures
+
+    def summary(self) -> str:
+        bad = self.failures
+        head = (f"{self.file}: {'PASS' if not bad else 'FAIL'}: {len(self.entries) - len(bad)} of "
+                f"{len(self.entries)} entries within tolerance ({self.transients} transients, "
+                f"{self.seconds:.0f} s)")
+        return "\n".join([head] + [f"  {e}" for e in bad[:20]])
+
+
+# --------------------------------------------------------------- the library --
+@dataclass
+class LibView:
+    """What the check reads from one one-cell Liberty file."""
+    path: Path
+    lib: libread.Group
+    cell: libread.Group
+    corner: str
+    point: str | None
+
+    @staticmethod
+    def read(path: Path) -> "LibView":
+        text = Path(path).read_text()
+        lib = libread.parse(text)
+        cells = lib.sub("cell")
+        if len(cells) != 1:
+            raise FlowError(f"{path}: {len(cells)} cells; the check reads one-cell files "
+                            "(cells/<cell>/<cell>_<corner>.lib)")
+        corner = next((c for c in CORNERS if f"_{c}" in lib.name), None)
+        if corner is None:
+            raise FlowError(f"{path}: library {lib.name} names no corner of {sorted(CORNERS)}")
+        c = CORNERS[corner]
+        for attr, want in (("nom_voltage", c["vdd"]), ("nom_temperature", c["temp"])):
+            got = float(lib.attrs.get(attr, "nan"))
+            if not abs(got - want) < 1e-9:
+                raise FlowError(f"{path}: {attr} {got} is not corner {corner}'s {want}")
+        m = re.search(r"_vctrl_(\w+)$", lib.name)
+        return LibView(Path(path), lib, cells[0], corner, m.group(1) if m else None)
+
+    def table(self, g: libread.Group):
+        return libread.table(g, libread.templates(self.lib))
+
+
+# ------------------------------------------------------------------- logic ----
+def _value(spec, out: str, vec: dict) -> str:
+    ts = spec.three_state.get(out)
+    if ts and Expr(ts)(vec):
+        return "Z"
+    return str(Expr(spec.function[out])(vec))
+
+
+def _states(pins) -> list[dict]:
+    return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
+
+
+def _when(text: str | None, vec: dict) -> bool:
+    return True if not text else bool(Expr(text)(vec))
+
+
+# ------------------------------------------------------------------ ngspice ---
+def _kit() -> Path:
+    d = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK_NAME / "libs.tech/ngspice"
+    if not (d / "models/cornerMOSlv.lib").is_file():
+        raise FlowError(f"kit ngspice models not found under {d}; set PDK_ROOT")
+    return d
+
+
+def driver_devices() -> list[tuple[str, str, str]]:
+    """(kind P/N, model, W/L parameters) of the devices that drive DRIVER_CELL's output, from
+    the kit's own netlist."""
+    from flintmux.layout.tech import kit_file
+    path = kit_file(DRIVER_SPICE)
+    m = re.search(rf"^\.subckt\s+{DRIVER_CELL}\s+(\S+).*?$(.*?)^\.ends", path.read_text(), re.M | re.S | re.I)
+    if not m:
+        raise FlowError(f"{DRIVER_CELL} not found in {path}")
+    out = []
+    for ln in m.group(2).splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and m.group(1) in (tok[1], tok[3]) and "mos" in tok[5]:
+            params = " ".join(t for t in tok[6:] if t.split("=")[0].lower() != "m")    # m: the multiplier
+            out.append(("P" if "pmos" in tok[5] else "N", tok[5], params))
+    if sorted(k for k, _, _ in out) != ["N", "P"]:
+        raise FlowError(f"{DRIVER_CELL} in {path}: expected one nmos and one pmos on its output")
+    return out
+
+
+class Batch:
+    """One ngspice -b run: a deck and a .control list of jobs; each job's .meas names carry
+    its own prefix, so one output holds them all."""
+
+    def __init__(self, workdir: Path, head: list[str], what: str):
+        self.workdir, self.head, self.what = workdir, head, what
+        self.n = 0
+
+    def run(self, jobs: list[tuple[str, list[str]]], tag: str) -> dict[str, dict[str, float]]:
+        self.n += 1
+        wd = self.workdir
+        deck = wd / f"{tag}.cir"
+        lines = list(self.head) + [".control"]
+        for prefix, cmds in jobs:
+            lines += cmds + ["destroy all"]
+        lines += [".endc", ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        env = dict(os.environ, PDK=PDK_NAME, OMP_NUM_THREADS="1")
+        r = run(["ngspice", "-b", deck.name], cell=self.what, step="libcheck", log=wd / f"{tag}.log",
+                cwd=wd, env=env, timeout=timeout_for("sim"))
+        vals: dict[str, dict[str, float]] = {p: {} for p, _ in jobs}
+        for m in re.finditer(r"^(j\d+)_(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", r.stdout, re.M):
+            vals.setdefault(m.group(1), {})[m.group(2).lower()] = float(m.group(3))
+        return vals
+
+
+# ----------------------------------------------------------------- the bench --
+class Bench:
+    """The cell of one Liberty file at its corner, in decks of this module's own."""
+
+    def __init__(self, spec, corner: str, point: str | None, root: Path):
+        from flintmux.layout.build import build_cell
+        from flintmux.verify.funcsim import rewrite_spice, subckt_ports
+        from flintmux.verify.kit import extract
+        self.spec, self.corner, self.point = spec, corner, point
+        c = CORNERS[corner]
+        self.vdd, self.temp, self.section = float(c["vdd"]), float(c["temp"]), c["lib"]
+        self.wd = root / spec.name / (corner + (f"_{point}" if point else ""))
+        if self.wd.exists():
+            shutil.rmtree(self.wd)
+        self.wd.mkdir(parents=True)
+        # its own GDS and extraction per file: files of one cell are checked in parallel
+        gds = build_cell(spec, self.wd / "gds")
+        net = extract(spec.name, gds, self.wd / "ext")
+        text, _ = rewrite_spice(net.read_text())
+        (self.wd / "dut.spice").write_text(text)
+        self.ports = subckt_ports(text, spec.name)
+        kit = _kit()
+        (self.wd / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
+        self.hold = None
+        if spec.bias:
+            from flintmux.verify.biasdc import hold
+            self.hold = hold(spec, corner, point, workdir=self.wd / "bias", tag="lb")
+        self.ins = [p for p in spec.inputs]
+        self.outs = [o for o in spec.outputs]
+        self.batch = Batch(self.wd, self._head(kit), spec.name)
+        self.transients = 0
+        self.cal: dict[tuple[str, float], tuple[float, float, float]] = {}
+        self.rounds = 0
+
+    # -- the deck ----------------------------------------------------------------
+    def _head(self, kit: Path) -> list[str]:
+        s = self.spec
+        held = {p.lower(): n for p, n in (self.hold.nodes if self.hold else {}).items()}
+        conn = []
+        for p in self.ports:
+            pl = p.lower()
+            if pl in held:
+                conn.append(held[pl])
+            elif p in self.ins:
+                conn.append(f"in_{pl}")
+            elif p in self.outs:
+                conn.append(f"pin_{pl}")
+            elif pl in ("vdd", "vpwr"):
+                conn.append("vdd")
+            elif pl in ("vss", "vgnd", "gnd"):
+                conn.append("0")
+            else:
+                raise FlowError(f"{s.name}: extracted port {p} is neither a pin nor a supply")
+        missing = [p for p in self.ins + self.outs if p not in self.ports]
+        if missing:
+            raise FlowError(f"{s.name}: pins {missing} are not ports of the extracted netlist")
+        lines = [f"* flintmux.verify.libcheck {s.name} {self.corner}",
+                 f".lib '{kit / 'models/cornerMOSlv.lib'}' {self.section}", ".include 'dut.spice'",
+                 f".temp {self.temp:g}", ".option noacct",
+                 f"Vdd vdd 0 {self.vdd:g}", f"Vdrv vdrv 0 {self.vdd:g}"]
+        lines += self.hold.lines if self.hold else []
+        devs = driver_devices()
+        for p in self.ins:
+            pl = p.lower()
+            lines += [f"Vi{pl} si_{pl} 0 PULSE(0 0 1 1n 1n 1n 2)", f"Ri{pl} si_{pl} in_{pl} {R_ON:g}",
+                      f"Vg{pl} g_{pl} 0 PWL(0 {self.vdd:g} 1 {self.vdd:g})", f"Rd{pl} d_{pl} in_{pl} {R_OFF:g}"]
+            for kind, model, params in devs:
+                rail = "vdrv" if kind == "P" else "0"
+                lines.append(f"XD{kind}{pl} d_{pl} g_{pl} {rail} {rail} {model} {params}")
+        lines.append(f"XDUT {' '.join(conn)} {s.name}")
+        for o in self.outs:
+            ol = o.lower()
+            lines += [f"Vm{ol} pin_{ol} n_{ol} 0", f"Cl{ol} n_{ol} 0 1f",
+                      f"Rp{ol} n_{ol} pr_{ol} {R_OFF:g}", f"Vp{ol} pr_{ol} 0 PULSE(0 0 1 1n 1n 1n 2)"]
+        return lines
+
+    # -- commands ----------------------------------------------------------------
+    def _static(self, vec: dict, load: float, pull: dict | None = None) -> list[str]:
+        """Every input on its ideal source at its level of `vec`, every driver cut off; each
+        output loaded by `load` pF and pulled by {out: (ohm, volts)}."""
+        cmds = []
+        for p in self.ins:
+            pl, v = p.lower(), vec.get(p, 0) * self.vdd
+            cmds += [f"alter ri{pl} = {R_ON:g}", f"alter rd{pl} = {R_OFF:g}",
+                     f"alter @vi{pl}[pulse] = [ {v:g} {v:g} 1 1n 1n 1n 2 ]"]
+        for o in self.outs:
+            ol = o.lower()
+            r, v = (pull or {}).get(o, (R_OFF, 0.0))
+            cmds += [f"alter cl{ol} = {load * 1e-12:.6g}", f"alter rp{ol} = {r:.6g}",
+                     f"alter @vp{ol}[pulse] = [ {v:g} {v:g} 1 1n 1n 1n 2 ]"]
+        return cmds
+
+    def _drive(self, pin: str, slew: float, edges: list[tuple[float, float]], v0: float) -> list[str]:
+        """`pin` from its driver, calibrated for `slew` (ns); `edges` (start s, pin level after)
+        from the level v0: the driver's gate is the inverse, in ramps of slew/0.6."""
+        pl = pin.lower()
+        mp, mn, _ = self.cal[(pin, slew)]
+        ramp = slew * 1e-9 / 0.6
+        pts = [(0.0, self.vdd - v0)]
+        for t, v in edges:
+            pts += [(t, pts[-1][1]), (t + ramp, self.vdd - v)]
+        pwl = " ".join(f"{t:.6g} {v:g}" for t, v in pts)
+        return [f"alter ri{pl} = {R_OFF:g}", f"alter rd{pl} = {R_ON:g}",
+                f"alter @n.xdp{pl}.nsg13_lv_pmos[mult] = {mp:.6g}",
+                f"alter @n.xdn{pl}.nsg13_lv_nmos[mult] = {mn:.6g}",
+                f"alter @vg{pl}[pwl] = [ {pwl} ]"]
+
+    # -- rounds of jobs ------------------------------------------------------------
+    def solve(self, items: list, tag: str, batch: Batch | None = None) -> dict:
+        """Run `items` (objects with .key, .build(longer) -> commands, .read(vals) -> result or
+        None = not settled) in `batch` (default: the cell's deck); unsettled ones again with
+        doubled windows. {key: result}."""
+        out, todo, longer = {}, list(items), 1.0
+        for k in range(ROUNDS):
+            if not todo:
+                break
+            jobs = []
+            for n, it in enumerate(todo):
+                jobs.append((f"j{n}", [c.replace("@P_", f"j{n}_") for c in it.build(longer)]))
+            self.rounds += 1
+            vals = (batch or self.batch).run(jobs, f"{tag}{k}")
+            self.transients += len(jobs)
+            nxt = []
+            for (pre, _), it in zip(jobs, todo):
+                res = it.read(vals.get(pre, {}))
+                if res is None:
+                    nxt.append(it)
+                else:
+                    out[it.key] = res
+            todo, longer = nxt, longer * 2
+        if todo:
+            raise FlowError(f"{self.spec.name} {self.corner}: {todo[0].key} did not settle after {ROUNDS} "
+                            f"window doublings (see {self.wd})")
+        return out
+
+
+# ---------------------------------------------------------- driver calibration -
+class CalItem:
+    """The driver stage alone into a capacitor: rising and falling 20-80 % slews and its delay."""
+
+    def __init__(self, b: Bench, key, cr: float, cf: float, slew: float, mp: float, mn: float):
+        self.b, self.key, self.cr, self.cf, self.slew, self.mp, self.mn = b, key, cr, cf, slew, mp, mn
+
+    def build(self, longer):
+        v, s = self.b.vdd, self.slew * 1e-9
+        ramp = s / 0.6
+        w = (3 * ramp + 8 * s + 100e-12) * longer
+        t1, t2 = T_EDGE, T_EDGE + w
+        tmax = max(0.2e-12, s / 50)
+        return [f"alter cdr = {self.cr * 1e-12:.6g}", f"alter cdf = {self.cf * 1e-12:.6g}",
+                f"alter @n.xdpr.nsg13_lv_pmos[mult] = {self.mp:.6g}", f"alter @n.xdnr.nsg13_lv_nmos[mult] = {self.mn:.6g}",
+                f"alter @n.xdpf.nsg13_lv_pmos[mult] = {self.mp:.6g}", f"alter @n.xdnf.nsg13_lv_nmos[mult] = {self.mn:.6g}",
+                f"alter @vcal[pwl] = [ 0 {v:g} {t1:.6g} {v:g} {t1 + ramp:.6g} 0 {t2:.6g} 0 {t2 + ramp:.6g} {v:g} ]",
+                f"tran {tmax:.4g} {t2 + w:.6g} 0 {tmax:.4g}",
+                f"meas tran @P_sr TRIG v(cal_r) VAL={0.2 * v:g} RISE=1 TARG v(cal_r) VAL={0.8 * v:g} RISE=1",
+                f"meas tran @P_sf TRIG v(cal_f) VAL={0.8 * v:g} TD={t2:.6g} FALL=1 TARG v(cal_f) VAL={0.2 * v:g} TD={t2:.6g} FALL=1",
+                f"meas tran @P_dr TRIG v(gcal) VAL={0.5 * v:g} FALL=1 TARG v(cal_r) VAL={0.5 * v:g} RISE=1",
+                f"meas tran @P_df TRIG v(gcal) VAL={0.5 * v:g} TD={t2:.6g} RISE=1 TARG v(cal_f) VAL={0.5 * v:g} TD={t2:.6g} FALL=1",
+                f"meas tran @P_er FIND v(cal_r) AT={t2:.6g}", f"meas tran @P_ef FIND v(cal_f) AT={t2 + w - 1e-12:.6g}"]
+
+    def read(self, r):
+        if not all(k in r for k in ("sr", "sf", "dr", "df", "er", "ef")):
+            return None
+        if r["er"] < (1 - SETTLED) * self.b.vdd or r["ef"] > SETTLED * self.b.vdd:
+            return None
+        return r
+
+
+def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> None:
+    """Multipliers for every (pin, slew) of `need` {(pin, slew): (c_rise, c_fall) pF}: each
+    edge's 20-80 % slew within CAL_TOL of the slew; a Newton step on log slew vs log m."""
+    if not need:
+        return
+    v = b.vdd
+    devs = driver_devices()
+    head = [f"* libcheck driver calibration {b.spec.name} {b.corner}",
+            f".lib '{_kit() / 'models/cornerMOSlv.lib'}' {b.section}", f".temp {b.temp:g}", ".option noacct",
+            f"Vdrv vdrv 0 {v:g}", f"Vcal gcal 0 PWL(0 {v:g} 1 {v:g})", "Cdr cal_r 0 1f", "Cdf cal_f 0 1f"]
+    for e in ("r", "f"):
+        for kind, model, params in devs:
+            rail = "vdrv" if kind == "P" else "0"
+            head.append(f"XD{kind}{e} cal_{e} gcal {rail} {rail} {model} {params}")
+    cb = Batch(b.wd, head, b.spec.name)
+    state = {}
+    for (pin, slew), (cr, cf) in need.items():
+        # a start: the stage's current goes with its multiplier, its slew with C / m
+        state[(pin, slew)] = dict(m=[6.0 * cr / slew, 4.4 * cf / slew], hist=[[], []], c=(cr, cf))
+    todo = list(state)
+    for it in range(25):
+        items = [CalItem(b, key, *state[key]["c"], key[1], *state[key]["m"]) for key in todo]
+        res = b.solve(items, f"cal{it}_", cb)
+        nxt = []
+        for key in todo:
+            st, r = state[key], res[key]
+            target = key[1] * 1e-9
+            got = (r["sr"], r["sf"])
+            if all(abs(g / target - 1) <= CAL_TOL for g in got):
+                b.cal[key] = (st["m"][0], st["m"][1], max(r["dr"], r["df"]))
+                continue
+            for k in (0, 1):
+                h = st["hist"][k]
+                h.append((math.log(st["m"][k]), math.log(got[k])))
+                slope = -0.9
+                if len(h) > 1 and h[-1][0] != h[-2][0]:
+                    sl = (h[-1][1] - h[-2][1]) / (h[-1][0] - h[-2][0])
+                    if sl < -0.05:
+                        slope = sl
+                step = (math.log(target) - h[-1][1]) / slope
+                st["m"][k] = math.exp(h[-1][0] + max(-2.3, min(2.3, step)))
+            nxt.append(key)
+        todo = nxt
+        if not todo:
+            return
+    raise FlowError(f"{b.spec.name} {b.corner}: driver calibration did not converge for {todo[:3]} (see {b.wd})")
+
+# ------------------------------------------------------------ measurements ----
+def _avg(name: str, expr: str, t: float, w: float) -> str:
+    """The static part of a current: its mean over the last 5 % of a window (>= 20 ps) before t."""
+    d = max(20e-12, 0.05 * w)
+    return f"meas tran {name} AVG {expr} FROM={max(1e-12, t - d):.6g} TO={t:.6g}"
+
+
+class CapItem:
+    """Input `pin` ramped up and down by its ideal source (slew index 1 of the file), the other
+    inputs at `side`: charge into the pin per edge / VDD, and the supply energy of each edge."""
+
+    def __init__(self, b: Bench, pin: str, side: dict, slew: float, load: float):
+        self.b, self.pin, self.side, self.slew, self.load = b, pin, side, slew, load
+        self.key = ("cap", pin, tuple(sorted(side.items())))
+
+    def build(self, longer):
+        b, v, pl = self.b, self.b.vdd, self.pin.lower()
+        ramp = self.slew * 1e-9 / 0.6
+        w = ramp + 1e-9 * longer
+        t1, t2 = T_EDGE, T_EDGE + w
+        self.w, self.ramp = w, ramp
+        cmds = b._static(self.side, self.load, {o: (R_HOLD_Z, 0.0) for o in b.outs})
+        cmds += [f"alter @vi{pl}[pulse] = [ 0 {v:g} {t1:.6g} {ramp:.6g} {ramp:.6g} {w - ramp:.6g} 1 ]",
+                 f"tran {ramp / 20:.4g} {t2 + w:.6g} 0 {ramp / 20:.4g}"]
+        for k, ta, tb in ((1, t1, t2), (2, t2, t2 + w)):
+            cmds += [f"meas tran @P_qi{k} INTEG i(vi{pl}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                     f"meas tran @P_q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
+                     _avg(f"@P_ia{k}", "i(vdd)", ta, w), _avg(f"@P_ib{k}", "i(vdd)", tb - 1e-12, w),
+                     f"meas tran @P_ii{k} FIND i(vi{pl}) AT={tb - 1e-12:.6g}"]
+        return cmds
+
+    def read(self, r):
+        need = [f"{x}{k}" for x in ("qi", "q", "ia", "ib", "ii") for k in (1, 2)]
+        if any(n not in r for n in need):
+            return None
+        # settled: the source no longer charges the pin (its current x ramp < 1 % of the charge)
+        if any(abs(r[f"ii{k}"]) * self.ramp >= 0.01 * abs(r[f"qi{k}"]) + 1e-18 for k in (1, 2)):
+            return None
+        v, dt = self.b.vdd, self.w - 1e-12
+        e = [(-r[f"q{k}"] + 0.5 * (r[f"ia{k}"] + r[f"ib{k}"]) * dt) * v for k in (1, 2)]
+        return dict(c_rise=-r["qi1"] / v * 1e12, c_fall=r["qi2"] / v * 1e12, e_rise=e[0] * 1e12, e_fall=e[1] * 1e12)
+
+
+class EdgeItem:
+    """One arc at one (slew, load): `pin` switching from its driver, the other inputs at `side`.
+    kind "comb": the pin rises then falls (two output edges); "en": one edge from the Z state,
+    the output held at the opposite rail by R_HOLD_Z; "dis": one edge into Z, the output held at
+    VDD/2 by R_MID. Result per output edge: {"rise"/"fall": (delay, transition, energy)} (ns,
+    ns, pJ); a disable: {"z0"/"z1": (delay, transition)} by the value it leaves.
+
+    Energy: the supply charge over the edge's window, less the charge into the load on a
+    rising output, less the static current: the DC operating point's of the state before the
+    edge up to the input's 50 % and of the state after it from there (the same sources and
+    pulls, so a pull resistor's current is static too), x VDD. Settled when the energy read a
+    quarter window earlier is the same (0.5 %), so the window holds every tail."""
+
+    def __init__(self, b: Bench, out: str, pin: str, side: dict, kind: str, slew: float, load: float,
+                 hint: tuple[float, float]):
+        self.b, self.out, self.pin, self.side, self.kind = b, out, pin, side, kind
+        self.slew, self.load, self.hint = slew, load, hint
+        self.key = ("edge", out, pin, tuple(sorted(side.items())), kind, slew, load)
+        val = {x: _value(b.spec, out, {**side, pin: x}) for x in (0, 1)}
+        if kind == "comb":
+            self.start, self.after = 0, [val[1], val[0]]
+        else:
+            zpin = 0 if val[0] == "Z" else 1          # pin value that makes the output Z
+            self.start = zpin if kind == "en" else 1 - zpin
+            self.after = [val[1 - self.start]]
+            self.before = val[self.start]
+
+    def build(self, longer):
+        b, v = self.b, self.b.vdd
+        pl, ol = self.pin.lower(), self.out.lower()
+        ramp = self.slew * 1e-9 / 0.6
+        tdrv = b.cal[(self.pin, self.slew)][2]
+        d_hint, t_hint = self.hint
+        settle = (2.0 * d_hint + 4.0 * t_hint) * 1e-9 + 200e-12
+        w = ramp + tdrv + settle * longer
+        tmax = min(20e-12, max(0.5e-12, min(t_hint * 1e-9, self.slew * 1e-9) / 10))
+        edges = [T_EDGE] + ([T_EDGE + w] if self.kind == "comb" else [])
+        tstop = edges[-1] + w
+        self.w = w
+        pull = {}
+        if self.kind == "en":
+            pull[self.out] = (R_HOLD_Z, (1 - int(self.after[0])) * v)
+        elif self.kind == "dis":
+            pull[self.out] = (R_MID, 0.5 * v)
+        # static currents of the two pin levels (DC, with this transient's sources and pulls)
+        cmds = []
+        for lvl in (self.start, 1 - self.start):
+            cmds += b._static({**self.side, self.pin: lvl}, self.load, pull)
+            cmds += ["op", f"let @P_is{lvl} = -i(vdd)", f"let @P_os{lvl} = i(vm{ol})",
+                     f"print @P_is{lvl} @P_os{lvl}"]
+        cmds += b._static({**self.side, self.pin: self.start}, self.load, pull)
+        levels = [(1 - self.start) * v, self.start * v]
+        cmds += b._drive(self.pin, self.slew, [(t, levels[k % 2]) for k, t in enumerate(edges)], self.start * v)
+        cmds.append(f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}")
+        for k, ta in enumerate(edges, 1):
+            tb = (edges[k] if k < len(edges) else tstop) - 1e-12
+            th = tb - 0.25 * w
+            din = "RISE" if levels[(k - 1) % 2] > 0 else "FALL"
+            val = self.after[k - 1]
+            if val == "Z":
+                cmds += [f"meas tran @P_io{k} FIND i(vm{ol}) AT={ta:.6g}",
+                         f"let @P_lo{k} = {Z_FRAC:g} * @P_io{k}", f"let @P_hi{k} = {1 - Z_FRAC:g} * @P_io{k}",
+                         f"meas tran @P_d{k} TRIG v(in_{pl}) VAL={0.5 * v:g} TD={ta - 1e-12:.6g} {din}=1 "
+                         f"TARG i(vm{ol}) VAL=$&@P_lo{k} CROSS=LAST",
+                         f"meas tran @P_t{k} TRIG i(vm{ol}) VAL=$&@P_hi{k} CROSS=LAST "
+                         f"TARG i(vm{ol}) VAL=$&@P_lo{k} CROSS=LAST",
+                         f"meas tran @P_ie{k} FIND i(vm{ol}) AT={tb:.6g}"]
+                continue
+            od = "RISE" if val == "1" else "FALL"
+            a, c = (0.2 * v, 0.8 * v) if val == "1" else (0.8 * v, 0.2 * v)
+            cmds += [f"meas tran @P_d{k} TRIG v(in_{pl}) VAL={0.5 * v:g} TD={ta - 1e-12:.6g} {din}=1 "
+                     f"TARG v(n_{ol}) VAL={0.5 * v:g} TD={ta - 1e-12:.6g} {od}=1",
+                     f"meas tran @P_t{k} TRIG v(n_{ol}) VAL={a:g} TD={ta - 1e-12:.6g} {od}=1 "
+                     f"TARG v(n_{ol}) VAL={c:g} TD={ta - 1e-12:.6g} {od}=1",
+                     f"meas tran @P_m{k} WHEN v(in_{pl})={0.5 * v:g} TD={ta - 1e-12:.6g} {din}=1",
+                     f"meas tran @P_s{k} FIND v(n_{ol}) AT={tb:.6g}"]
+            for tag, te in (("", tb), ("h", th)):
+                cmds += [f"meas tran @P_q{tag}{k} INTEG i(vdd) FROM={ta:.6g} TO={te:.6g}",
+                         f"meas tran @P_qo{tag}{k} INTEG i(vm{ol}) FROM={ta:.6g} TO={te:.6g}"]
+        self.edges, self.tb = edges, [((edges[k] if k < len(edges) else tstop) - 1e-12) for k in range(1, len(edges) + 1)]
+        return cmds
+
+    def read(self, r):
+        v, res = self.b.vdd, {}
+        for k, val in enumerate(self.after, 1):
+            if val == "Z":
+                if any(f"{x}{k}" not in r for x in ("io", "d", "t", "ie")) or abs(r[f"ie{k}"]) > Z_FRAC * abs(r[f"io{k}"]):
+                    return None
+                res[f"z{self.before}"] = (r[f"d{k}"] * 1e9, r[f"t{k}"] * 1e9)
+                continue
+            if any(f"{x}{k}" not in r for x in ("d", "t", "s", "m", "q", "qo", "qh", "qoh")):
+                return None
+            if any(f"{x}{lvl}" not in r for x in ("is", "os") for lvl in (0, 1)):
+                return None
+            if abs(r[f"s{k}"] - (v if val == "1" else 0.0)) > SETTLED * v:
+                return None
+            rising = val == "1"
+            lb = self.start if k == 1 else 1 - self.start          # pin level before this edge
+            ta, tm, tb = self.edges[k - 1], r[f"m{k}"], self.tb[k - 1]
+
+            def energy(te, tag):
+                i_b = r[f"is{lb}"] - (r[f"os{lb}"] if rising else 0.0)
+                i_a = r[f"is{1 - lb}"] - (r[f"os{1 - lb}"] if rising else 0.0)
+                q = -r[f"q{tag}{k}"] - (r[f"qo{tag}{k}"] if rising else 0.0)
+                return (q - i_b * (tm - ta) - i_a * (te - tm)) * v
+
+            e, e_h = energy(tb, ""), energy(tb - 0.25 * self.w, "h")
+            floor = 0.1 * ENERGY_LOAD_FRAC * self.load * 1e-12 * v * v
+            if abs(e - e_h) > 0.005 * abs(e) + floor:
+                return None
+            res["rise" if rising else "fall"] = (r[f"d{k}"] * 1e9, r[f"t{k}"] * 1e9, e * 1e12)
+        return res
+
+
+class LeakItem:
+    """DC operating point at input state `vec`: supply power (pW)."""
+
+    def __init__(self, b: Bench, vec: dict, load: float):
+        self.b, self.vec, self.load = b, vec, load
+        self.key = ("leak", tuple(sorted(vec.items())))
+
+    def build(self, longer):
+        return self.b._static(self.vec, self.load) + ["op", f"let @P_p = -i(vdd) * {self.b.vdd:g} * 1e12",
+                                                      "print @P_p"]
+
+    def read(self, r):
+        return r.get("p")
+
+
+# ------------------------------------------------------------------ the check -
+def _sensitizes(spec, out, pin, side, kind) -> bool:
+    a, b = (_value(spec, out, {**side, pin: x}) for x in (0, 1))
+    if a == b:
+        return False
+    return ("Z" not in (a, b)) == (kind == "comb")
+
+
+_KIND = {"combinational": "comb", "three_state_enable": "en", "three_state_disable": "dis"}
+
+
+def _hint(view: LibView, g, i: int, j: int) -> tuple[float, float]:
+    """(delay, transition) at grid point (i, j) from the group's own tables: window sizes only."""
+    d, t = [0.05], [0.02]
+    for name, acc in (("cell_rise", d), ("cell_fall", d), ("rise_transition", t), ("fall_transition", t)):
+        for tab in g.sub(name):
+            _, _, rows = view.table(tab)
+            acc.append(abs(rows[i][j]))
+    return max(d), max(min(t[1:] or t), 0.005)
+
+
+def _axes(view: LibView) -> tuple[list[float], list[float]]:
+    """(slews ns, loads pF) of the cell's delay tables: the first table's own index_1/index_2
+    (loads scale with the drive), else the library's delay template."""
+    for _, g in _groups(view):
+        for name in ("cell_rise", "cell_fall"):
+            for tab in g.sub(name):
+                i1, i2, _ = view.table(tab)
+                return i1, i2
+    for tpl in view.lib.sub("lu_table_template"):
+        if tpl.attrs.get("variable_1") == "input_net_transition":
+            return libread._floats(" ".join(tpl.complex["index_1"])), libread._floats(" ".join(tpl.complex["index_2"]))
+    raise FlowError(f"{view.path}: no delay table template (input_net_transition)")
+
+
+def check_caps(b: Bench, view: LibView, entries: list) -> dict:
+    """Input capacitances and passive energies; returns {pin: (mean c_rise, mean c_fall)}."""
+    slews, loads = _axes(view)
+    items = [CapItem(b, p, side, slews[1], loads[0])
+             for p in b.ins for side in _states([q for q in b.ins if q != p])]
+    res = b.solve(items, "cap")
+    means = {}
+    for p in b.ins:
+        rows = [(it, res[it.key]) for it in items if it.pin == p]
+        cr = [r["c_rise"] for _, r in rows]
+        cf = [r["c_fall"] for _, r in rows]
+        mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+        means[p] = (mr, mf)
+        g = view.cell.sub("pin", p)
+        if not g:
+            entries.append(Verdict(f"pin({p})", False, "input pin missing from the Liberty"))
+            continue
+        g = g[0]
+        sims = {"capacitance": (mr + mf) / 2, "rise_capacitance": mr, "fall_capacitance": mf}
+        for attr, sim in sims.items():
+            if attr not in g.attrs:
+                entries.append(Verdict(f"pin({p})/{attr}", False, "missing"))
+                continue
+            entries.append(Entry(f"pin({p})/{attr}", "capacitance", float(g.attrs[attr]), sim))
+        for attr, vals in (("rise_capacitance_range", cr), ("fall_capacitance_range", cf)):
+            rng = g.complex.get(attr)
+            if not rng or len(rng) != 2:
+                entries.append(Verdict(f"pin({p})/{attr}", False, "missing"))
+                continue
+            for k, sim in enumerate((min(vals), max(vals))):
+                entries.append(Entry(f"pin({p})/{attr}[{k}]", "capacitance", float(rng[k]), sim))
+        # passive energy: the pin's edges in the states that switch no output
+        passive = [r for it, r in rows if not any(_value(b.spec, o, {**it.side, p: 0}) != _value(b.spec, o, {**it.side, p: 1})
+                                                  for o in b.outs)]
+        pw = [x for x in g.sub("internal_power") if "related_pin" not in x.attrs]
+        if passive and not b.spec.sequential:
+            if not pw:
+                entries.append(Verdict(f"pin({p})/internal_power", False, "passive energy missing"))
+            else:
+                floor = ENERGY_LOAD_FRAC * mr * b.vdd ** 2
+                for name, key in (("rise_power", "e_rise"), ("fall_power", "e_fall")):
+                    sim = sum(r[key] for r in passive) / len(passive)
+                    tab = pw[0].sub(name)
+                    if not tab:
+                        entries.append(Verdict(f"pin({p})/internal_power/{name}", False, "missing"))
+                        continue
+                    entries.append(Entry(f"pin({p})/internal_power/{name}", "energy",
+                                         libread._floats(tab[0].complex["values"][0])[0], sim, floor))
+    return means
+
+
+def check_leakage(b: Bench, view: LibView, entries: list, items=None) -> None:
+    _, loads = _axes(view)
+    items = items or [LeakItem(b, vec, loads[0]) for vec in _states(b.ins)]
+    res = b.solve(items, "leak")
+    vals = [(it.vec, res[it.key]) for it in items]
+    cl = view.cell.attrs.get("cell_leakage_power")
+    if cl is None:
+        entries.append(Verdict("cell_leakage_power", False, "missing"))
+    else:
+        entries.append(Entry("cell_leakage_power", "leakage", float(cl), sum(v for _, v in vals) / len(vals)))
+    groups = view.cell.sub("leakage_power")
+    if b.ins and len(groups) != len(vals):
+        entries.append(Verdict("leakage_power", False, f"{len(groups)} groups for {len(vals)} input states"))
+    for g in groups:
+        w = g.attrs.get("when")
+        hit = [v for vec, v in vals if _when(w, vec)]
+        if len(hit) != 1:
+            entries.append(Verdict(f"leakage_power[{w}]", False, f"when matches {len(hit)} input states"))
+            continue
+        entries.append(Entry(f"leakage_power[{w}]", "leakage", float(g.attrs["value"]), hit[0]))
+
+
+def _groups(view: LibView):
+    """(output, timing group) of every timing group on an output pin."""
+    for pin in view.cell.sub("pin"):
+        if pin.attrs.get("direction") == "output":
+            for t in pin.sub("timing"):
+                yield pin.name, t
+
+
+def check_arcs(b: Bench, view: LibView, entries: list) -> None:
+    spec, v = b.spec, b.vdd
+    plan = []            # (out, group, kind, pin, when, sides)
+    for out, g in _groups(view):
+        tt = g.attrs.get("timing_type", "combinational")
+        if tt not in _KIND:
+            entries.append(Verdict(f"pin({out})/timing[{tt}]", False, "timing type unknown to a combinational cell"))
+            continue
+        kind, pin, w = _KIND[tt], g.attrs.get("related_pin"), g.attrs.get("when")
+        others = [q for q in b.ins if q != pin]
+        if pin not in b.ins:
+            entries.append(Verdict(f"pin({out})/timing[{pin}]", False, "related_pin is not an input"))
+            continue
+        sides = [s for s in _states(others) if _sensitizes(spec, out, pin, s, kind) and _when(w, s)]
+        place = f"pin({out})/timing[{pin},{tt}{',' + w if w else ''}]"
+        if not sides:
+            entries.append(Verdict(place, False, "no input state makes this arc"))
+            continue
+        # the sense a timer reads: does the output follow the pin?
+        if kind == "comb":
+            follows = {_value(spec, out, {**s, pin: 1}) == "1" for s in sides}
+            want = "non_unate" if len(follows) > 1 else ("positive_unate" if follows.pop() else "negative_unate")
+        else:
+            zpin = {0 if _value(spec, out, {**s, pin: 0}) == "Z" else 1 for s in sides}
+            if len(zpin) > 1:
+                want = "non_unate"
+            else:
+                z = zpin.pop()       # enable edge leaves pin value z: rises if z == 0
+                want = "positive_unate" if (z == 0) == (kind == "en") else "negative_unate"
+        got = g.attrs.get("timing_sense")
+        entries.append(Verdict(f"{place}/timing_sense", got == want, f"Liberty {got}, the function gives {want}"))
+        plan.append((out, g, kind, pin, w, sides, place))
+    # every arc of the function has its unconditional group
+    for out in b.outs:
+        for pin in b.ins:
+            for kind in ("comb", "en", "dis"):
+                others = [q for q in b.ins if q != pin]
+                if any(_sensitizes(spec, out, pin, s, kind) for s in _states(others)) and not any(
+                        p[0] == out and p[3] == pin and p[2] == kind and p[4] is None for p in plan):
+                    entries.append(Verdict(f"pin({out})/timing[{pin},{kind}]", False,
+                                           "the function has this arc; the Liberty has no unconditional group"))
+    slews, loads = _axes(view)
+    items = {}
+    for out, g, kind, pin, w, sides, place in plan:
+        for i, j in POINTS:
+            for s in sides:
+                it = EdgeItem(b, out, pin, s, kind, slews[i], loads[j], _hint(view, g, i, j))
+                items.setdefault(it.key, it)
+    need = {(it.pin, it.slew) for it in items.values()}
+    calibrate(b, {k: b.cap_means[k[0]] for k in need})
+    res = b.solve(list(items.values()), "arc")
+
+    def sim_of(out, pin, kind, sides, i, j, tag):
+        r = [res[("edge", out, pin, tuple(sorted(s.items())), kind, slews[i], loads[j])] for s in sides]
+        return r
+
+    for out, g, kind, pin, w, sides, place in plan:
+        for i, j in POINTS:
+            rs = sim_of(out, pin, kind, sides, i, j, None)
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                tabs = g.sub(name)
+                edge = "rise" if "rise" in name else "fall"
+                k = 0 if name.startswith("cell") else 1
+                if kind == "dis":
+                    vals = [r[f"z{0 if edge == 'rise' else 1}"][k] for r in rs if f"z{0 if edge == 'rise' else 1}" in r]
+                else:
+                    vals = [r[edge][k] for r in rs if edge in r]
+                if not vals:
+                    if tabs:
+                        entries.append(Verdict(f"{place}/{name}", False, "table for an edge the cell never makes"))
+                    continue
+                if not tabs:
+                    entries.append(Verdict(f"{place}/{name}", False, "missing"))
+                    continue
+                i1, i2, rows = view.table(tabs[0])
+                if (i1, i2) != (slews, loads):
+                    entries.append(Verdict(f"{place}/{name}", False, f"axes {i1} x {i2} differ from the cell's "
+                                                                     f"{slews} x {loads}"))
+                    continue
+                entries.append(Entry(f"{place}/{name}[{i}][{j}]", "timing", rows[i][j], max(vals)))
+    # internal power per related pin (and when): the mean energy over the states it stands for
+    for outpin in view.cell.sub("pin"):
+        if outpin.attrs.get("direction") != "output":
+            continue
+        out = outpin.name
+        for g in outpin.sub("internal_power"):
+            pin, w = g.attrs.get("related_pin"), g.attrs.get("when")
+            place = f"pin({out})/internal_power[{pin}{',' + w if w else ''}]"
+            others = [q for q in b.ins if q != pin]
+            kind = "comb" if any(_sensitizes(spec, out, pin, s, "comb") for s in _states(others)) else "en"
+            sides = [s for s in _states(others) if _sensitizes(spec, out, pin, s, kind) and _when(w, s)]
+            if not sides:
+                entries.append(Verdict(place, False, "no input state switches the output from this pin"))
+                continue
+            for i, j in POINTS:
+                try:
+                    rs = sim_of(out, pin, kind, sides, i, j, None)
+                except KeyError:
+                    entries.append(Verdict(place, False, "no timing group of this pin to simulate with"))
+                    break
+                floor = ENERGY_LOAD_FRAC * loads[j] * v ** 2
+                for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                    vals = [r[edge][2] for r in rs if edge in r]
+                    tabs = g.sub(name)
+                    if not vals or not tabs:
+                        if bool(vals) != bool(tabs):
+                            entries.append(Verdict(f"{place}/{name}", False, "missing" if vals else "no such edge"))
+                        continue
+                    i1, i2, rows = view.table(tabs[0])
+                    if (i1, i2) != (slews, loads):
+                        entries.append(Verdict(f"{place}/{name}", False, "axes differ from the delay tables'"))
+                        continue
+                    entries.append(Entry(f"{place}/{name}[{i}][{j}]", "energy", rows[i][j], sum(vals) / len(vals), floor))
+
+
+def check_file(path: Path, root: Path | None = None) -> Report:
+    """Every entry of the one-cell Liberty file `path` against this module's simulation of the
+    cell (see the module docstring). Raises FlowError when the file or the cell is unusable."""
+    from flintmux.layout.library import CELLS
+    t = time.monotonic()
+    path = Path(path)
+    view = LibView.read(path)
+    spec = CELLS.get(view.cell.name)
+    if spec is None:
+        raise FlowError(f"{path}: cell {view.cell.name} is not a flintmux cell (flintmux/layout/library.py)")
+    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve())
+    rep = Report(str(path), spec.name, view.corner)
+    b.cap_means = check_caps(b, view, rep.entries) if b.ins else {}
+    if spec.sequential:
+        check_sequential(b, view, rep.entries)
+    else:
+        check_arcs(b, view, rep.entries)
+        check_leakage(b, view, rep.entries)
+    rep.seconds, rep.transients = time.monotonic() - t, b.transients
+    return rep
+
+
+def check_sequential(b: Bench, view: LibView, entries: list) -> None:
+    raise FlowError("not yet")
+
+
+# ------------------------------------------------------------------ command ---
+def committed_files() -> list[Path]:
+    """Every committed one-cell Liberty file of the library (cells/<cell>/<cell>_<corner>*.lib)."""
+    from flintmux.layout.library import CELLS
+    from flintmux.layout.template import ROOT
+    return sorted(p for n in CELLS for p in (ROOT / "cells" / n).glob(f"{n}_*.lib"))
+
+
+def _one(path: str, root: str | None) -> tuple[str, Report | None, str]:
+    try:
+        return path, check_file(Path(path), Path(root) if root else None), ""
+    except FlowError as exc:
+        return path, None, str(exc)
+
+
+def check_files(paths, jobs: int = 1, root: Path | None = None) -> list[tuple[str, Report | None, str]]:
+    """(file, report or None, error) per file, `jobs` files at a time."""
+    paths = [str(p) for p in paths]
+    if jobs <= 1 or len(paths) == 1:
+        return [_one(p, str(root) if root else None) for p in paths]
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(_one, paths, [str(root) if root else None] * len(paths)))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m flintmux.verify.libcheck", description=__doc__.splitlines()[0])
+    ap.add_argument("files", nargs="*", type=Path, help="one-cell Liberty files")
+    ap.add_argument("--committed", action="store_true", help="every committed cells/<cell>/<cell>_*.lib")
+    ap.add_argument("--jobs", type=int, default=1, help="files checked in parallel (default 1)")
+    ap.add_argument("--all", action="store_true", help="list every entry, not only the failing ones")
+    a = ap.parse_args(argv)
+    files = list(a.files) + (committed_files() if a.committed else [])
+    if not files:
+        print("flintmux: error: no Liberty file given; name files or pass --committed", file=sys.stderr)
+        return 2
+    bad = 0
+    for path, rep, err in check_files(files, a.jobs):
+        if rep is None:
+            print(f"{path}: ERROR: {err}")
+            bad += 1
+            continue
+        print(rep.summary())
+        if a.all:
+            for e in rep.entries:
+                print(f"    {e}")
+        bad += not rep.ok
+    print(f"{len(files) - bad} of {len(files)} files pass")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
