@@ -33,6 +33,7 @@ TIMEOUTS = {
     "yosys": 600,
     "netgen": 300,
     "ngspice-cmd": 1800,  # one command batch of the characterization pipe (a table row)
+    "libcheck": 1800,     # one ngspice -b batch of the independent Liberty check (150 s: sermux_1's trials)
     "bench": 3600,        # one ngspice bench deck (eye at 1 Gb/s slow: minutes)
     "xor": 600,           # python -m flintmux.xor over every cell
     "make": 600,

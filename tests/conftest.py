@@ -45,22 +45,48 @@ def start_characterization() -> subprocess.Popen:
     return _CHAR["proc"]
 
 
+# The independent check of every committed Liberty file (flintmux.verify.libcheck, issue 24)
+# runs in the background too, from the start; tests/test_libcheck.py reads its report.
+LIBCHECK = BUILD / "libcheck"
+LIBCHECK_REPORT = LIBCHECK / "committed.json"
+LIBCHECK_LOG = LIBCHECK / "committed.log"
+
+
+def start_libcheck() -> subprocess.Popen:
+    if "libcheck" not in _CHAR:
+        from flintmux import usable_cpus
+        LIBCHECK.mkdir(parents=True, exist_ok=True)
+        LIBCHECK_REPORT.unlink(missing_ok=True)
+        log = LIBCHECK_LOG.open("w")
+        _CHAR["libcheck"] = subprocess.Popen(
+            [sys.executable, "-m", "flintmux.verify.libcheck", "--committed", "--jobs",
+             str(max(1, usable_cpus() // 2)), "--json", str(LIBCHECK_REPORT)],
+            stdout=log, stderr=subprocess.STDOUT)
+    return _CHAR["libcheck"]
+
+
+_LAST = ("tests/test_liberty.py", "tests/test_libcheck.py")
+
+
 def pytest_collection_modifyitems(session, config, items):
-    """The Liberty tests run last: they wait for the background characterization, and
-    every other check runs beside it meanwhile."""
-    items.sort(key=lambda item: item.nodeid.startswith("tests/test_liberty.py"))
+    """The Liberty tests run last: they wait for the background characterization and the
+    background Liberty check, and every other check runs beside them meanwhile."""
+    items.sort(key=lambda item: item.nodeid.startswith(_LAST))
 
 
 def pytest_collection_finish(session):
     if any(item.nodeid.startswith("tests/test_liberty.py") for item in session.items):
         start_characterization()
         print(f"\n[check] Liberty characterization started in the background (log {REGEN_LOG})")
+    if any(item.nodeid.startswith("tests/test_libcheck.py") for item in session.items):
+        start_libcheck()
+        print(f"\n[check] independent Liberty check started in the background (log {LIBCHECK_LOG})")
 
 
 def pytest_sessionfinish(session):
-    p = _CHAR.get("proc")
-    if p and p.poll() is None:
-        p.terminate()
+    for p in _CHAR.values():
+        if p and p.poll() is None:
+            p.terminate()
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,6 @@
-"""Liberty views: committed = regenerated, one arc re-simulated independently,
-OpenSTA reads every file and times a one-cell netlist, and a damaged copy is caught.
+"""Liberty views: committed = regenerated (byte for byte), OpenSTA reads every file and
+times a one-cell netlist, a damaged copy is caught, and the characterization's input driver
+makes its index slews. Every entry against an independent simulation: tests/test_libcheck.py.
 
 The whole library is characterized once per session into build/char/regen/
 (flintmux.char, one ngspice process per cell and corner, cells in parallel).
@@ -19,10 +20,9 @@ import pytest
 from conftest import REGEN, REGEN_LOG, record, start_characterization
 from flintmux.char import core as char
 from flintmux.views import liberty
-from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.build import BUILD
 from flintmux.layout.library import CELLS
 from flintmux.layout.template import ROOT
-from flintmux.verify.kit import extract
 from flintmux.tools import run, timeout_for
 
 PILOT = "flintmux_tinv_1"
@@ -30,8 +30,7 @@ CORNERS = list(char.CORNERS)
 TYP = "typ_1p20V_25C"
 NAMES = sorted(n for n, s in CELLS.items() if not s.sequential)
 SEQ = sorted(n for n, s in CELLS.items() if s.sequential)
-CHECK = BUILD / "libcheck"
-TOLERANCE = 0.10          # re-simulated arc vs table (issue 3)
+CHECK = BUILD / "libtest"
 
 FILES = ([liberty.cell_lib_path(Path(), n, c, p) for n in NAMES + SEQ for c in CORNERS
           for p in char.points(CELLS[n])]
@@ -83,79 +82,6 @@ def driven_pin(tag: str, node: str, points: list[tuple[float, float]], sizes) ->
     return lines
 
 
-def simulate_cell_rise(spec, net: Path, arc: dict, corner: str, workdir: Path) -> float:
-    """Independent single-point deck (ngspice -b, 1 ps steps): worst output-rise delay over
-    the sensitizing side states, one DUT copy per state, the switching pin driven as the
-    Liberty defines its input (the calibrated driver stage, see driven_pin). Returns ns."""
-    c = char.CORNERS[corner]
-    vdd = c["vdd"]
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    # the kit's .spiceinit, with one OpenMP thread (ngspice's default 2 spin on shared cores)
-    (workdir / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
-    shutil.copyfile(net, workdir / "dut.spice")
-    ports = re.search(rf"^\.subckt\s+{spec.name}\s+(.*)$", net.read_text(), re.M | re.I).group(1).split()
-    ramp = arc["slew"] / 0.6
-    t0 = 0.2
-    lines = [f"* independent check {spec.name} {arc['pin']}->{arc['out']} cell_rise",
-             f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
-             f".temp {c['temp']}", f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}"]
-    meas = []
-    held = {}
-    if spec.bias and spec.bias.cell != spec.name:
-        # analog bias inputs: the bias cell at the nominal control, as the table was made
-        from flintmux.verify.biasdc import hold
-        h = hold(spec, corner, workdir=workdir / "bias")
-        lines += h.lines
-        held = h.nodes
-    sizes = driver_sizes(spec.name, arc["pin"], arc["slew"], corner)
-    for k, side in enumerate(arc["sides"]):
-        lo = char.output_value(spec, arc["out"], {**side, arc["pin"]: 0})
-        v0, v1 = (0, vdd) if lo == "0" else (vdd, 0)          # the pin edge that makes out rise
-        nodes = []
-        for p in ports:
-            if p in spec.inputs:
-                nodes.append(f"i{k}_{p}")
-                if p == arc["pin"]:
-                    lines += driven_pin(f"{k}{p}", f"i{k}_{p}", [(0, v0), (t0, v0), (t0 + ramp, v1)], sizes)
-                else:
-                    lines.append(f"V{k}_{p} i{k}_{p} 0 {side[p] * vdd}")
-            elif p in spec.outputs:
-                nodes.append(f"o{k}_{p}")
-                lines.append(f"C{k}_{p} o{k}_{p} 0 {arc['load']}p")
-            elif p.lower() in ("vdd", "vpwr"):
-                nodes.append("vdd")
-            elif p in held:
-                nodes.append(held[p])
-            else:
-                nodes.append("0")
-        lines.append(f"X{k} {' '.join(nodes)} {spec.name}")
-        edge = "RISE" if v1 else "FALL"
-        meas.append(f".meas tran d{k} TRIG v(i{k}_{arc['pin']}) VAL={vdd / 2} {edge}=1 "
-                    f"TARG v(o{k}_{arc['out']}) VAL={vdd / 2} RISE=1")
-    lines += [f".tran 1p {t0 + ramp + 6:.6f}n"] + meas + [".end"]
-    (workdir / "check.cir").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = run(["ngspice", "-b", "check.cir"], cell=spec.name, step="lib-arc", log=workdir / "check.log",
-            cwd=workdir, env=env, timeout=timeout_for("sim"))
-    vals = [float(m) for m in re.findall(r"^d\d+\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)]
-    assert len(vals) == len(arc["sides"]), f"independent deck failed, see {workdir / 'check.log'}"
-    return max(vals) * 1e9
-
-
-def table_value(lib_text: str, spec, arc: dict) -> float:
-    i1, i2, rows = liberty.read_table(lib_text, spec.name, arc["out"], arc["pin"], "cell_rise")
-    return liberty.interpolate(i1, i2, rows, arc["slew"], arc["load"])
-
-
-def arc_error(lib_text: str, spec, arc: dict, sim_ns: float) -> tuple[bool, float, float]:
-    tab = table_value(lib_text, spec, arc)
-    rel = abs(tab - sim_ns) / sim_ns
-    return rel <= TOLERANCE, tab, rel
-
-
 def run_sta(tcl: str, workdir: Path) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "run.tcl").write_text(tcl)
@@ -192,22 +118,6 @@ def regen():
     return REGEN
 
 
-@pytest.fixture(scope="session")
-def resim(regen):
-    """Per cell: the checked arc and its independently simulated cell_rise (typ, ns); the
-    driver sizes come from the regenerated characterization (hence `regen`)."""
-    out = {}
-    for n in NAMES:
-        spec = CELLS[n]
-        arc = checked_arc(spec)
-        if arc is None:
-            continue
-        gds = build_cell(spec, CHECK / "gds")
-        net = extract(n, gds, CHECK / n / "ext")
-        out[n] = (arc, simulate_cell_rise(spec, net, arc, TYP, CHECK / n / "sim"))
-    return out
-
-
 # ----------------------------------------------------------------- checks ----
 @pytest.mark.parametrize("rel", FILES, ids=[str(f) for f in FILES])
 def test_committed_liberty_equals_regenerated(rel, regen):
@@ -216,17 +126,6 @@ def test_committed_liberty_equals_regenerated(rel, regen):
     assert fresh.is_file(), f"characterization wrote no {rel}"
     diff = first_difference(committed.read_bytes(), fresh.read_bytes())
     assert diff is None, f"{rel} differs from the regenerated one at {diff}; re-run `make views-liberty` (python -m flintmux.char --commit)"
-
-
-@pytest.mark.parametrize("name", [n for n in NAMES if checked_arc(CELLS[n])])
-def test_arc_resimulated_within_10_percent(name, resim):
-    spec = CELLS[name]
-    arc, sim = resim[name]
-    text = liberty.cell_lib_path(ROOT, name, TYP).read_text()
-    ok, tab, rel = arc_error(text, spec, arc, sim)
-    record(name, "lib-arc", f"{rel * 100:.1f}%")
-    assert ok, (f"{name} {arc['pin']}->{arc['out']} cell_rise at {arc['slew']} ns / {arc['load']} pF: "
-                f"table {tab:.4f} ns, independent simulation {sim:.4f} ns ({rel * 100:.1f} % > 10 %)")
 
 
 @pytest.mark.parametrize("rel", FILES, ids=[str(f) for f in FILES])
@@ -285,24 +184,17 @@ def _section(out: str, pin: str) -> str:
     return ""
 
 
-def test_damaged_liberty_is_caught(regen, resim):
-    """Halve one delay (the checked arc's middle cell_rise) in a copy: both the
-    committed-equals-regenerated check and the re-simulation check must fail."""
+def test_damaged_liberty_is_caught(regen):
+    """Halve one delay (the checked arc's middle cell_rise) in a copy: the committed-equals-
+    regenerated check fails on it (tests/test_libcheck.py shows the simulation check failing too)."""
     spec = CELLS[PILOT]
-    arc, sim = resim[PILOT]
+    arc = checked_arc(spec)
     good_path = liberty.cell_lib_path(ROOT, PILOT, TYP)
-    text = good_path.read_text()
-    bad_text = halve_table_entry(text, spec, arc)
-    bad = BUILD / "libdamage" / good_path.name
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    bad.write_text(bad_text)
+    bad_text = halve_table_entry(good_path.read_text(), spec, arc)
     fresh = liberty.cell_lib_path(regen, PILOT, TYP)
-    assert first_difference(bad.read_bytes(), fresh.read_bytes()) is not None, \
-        "the byte comparison passed a Liberty with a halved delay"
-    ok, tab, rel = arc_error(bad.read_text(), spec, arc, sim)
-    assert not ok, f"the re-simulation check passed a halved delay (table {tab}, sim {sim})"
-    # control: the same two checks on the undamaged file pass
-    assert arc_error(text, spec, arc, sim)[0]
+    assert first_difference(good_path.read_bytes(), fresh.read_bytes()) is None
+    diff = first_difference(bad_text.encode(), fresh.read_bytes())
+    assert diff is not None, "the byte comparison passed a halved delay"
 
 
 def halve_table_entry(text: str, spec, arc) -> str:
@@ -320,71 +212,6 @@ def halve_table_entry(text: str, spec, arc) -> str:
     cr_at = text.index("cell_rise (", rel_at)
     k = text.index(old_row, cr_at)
     return text[:k] + new_row + text[k + len(old_row):]
-
-
-# ----------------------------------------------------------- sequential cells -
-def simulate_clk_rise(spec, net: Path, slew: float, load: float, corner: str, workdir: Path) -> float:
-    """Independent single-point deck (ngspice -b, 1 ps steps) of the rising_edge arc with the
-    output rising: rise-data pin 1, fall-data pin 0; the clock starts high (fall pin latched),
-    falls (output 0), rises after 3 ns (output 1). Clock 50 % -> output 50 %, ns."""
-    q = spec.sequential
-    c = char.CORNERS[corner]
-    vdd = c["vdd"]
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    (workdir / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
-    shutil.copyfile(net, workdir / "dut.spice")
-    ports = re.search(rf"^\.subckt\s+{spec.name}\s+(.*)$", net.read_text(), re.M | re.I).group(1).split()
-    ramp = slew / 0.6
-    tf, tr = 0.2, 3.2                      # ns: clock fall start, clock rise start
-    level = {q["rise"]: vdd, q["fall"]: 0}
-    nodes, lines = [], [f"* independent check {spec.name} {q['clock']} rise -> {spec.outputs[0]} rise",
-                        f".lib '{kit / 'models/cornerMOSlv.lib'}' {c['lib']}", ".include 'dut.spice'",
-                        f".temp {c['temp']}", f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}"]
-    sizes = driver_sizes(spec.name, q["clock"], slew, corner)
-    for p in ports:
-        if p == q["clock"]:
-            nodes.append("ck")
-            lines += driven_pin("ck", "ck", [(0, vdd), (tf, vdd), (tf + ramp, 0), (tr, 0), (tr + ramp, vdd)], sizes)
-        elif p in spec.inputs:
-            nodes.append(f"i_{p}")
-            lines.append(f"V_{p} i_{p} 0 {level[p]}")
-        elif p in spec.outputs:
-            nodes.append("y")
-            lines.append(f"Cy y 0 {load}p")
-        elif p.lower() in ("vdd", "vpwr"):
-            nodes.append("vdd")
-        else:
-            nodes.append("0")
-    lines += [f"X0 {' '.join(nodes)} {spec.name}", f".tran 1p {tr + ramp + 4:.6f}n",
-              f".meas tran d0 TRIG v(ck) VAL={vdd / 2} TD={tr}n RISE=1 TARG v(y) VAL={vdd / 2} TD={tr}n RISE=1",
-              ".end"]
-    (workdir / "check.cir").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    r = run(["ngspice", "-b", "check.cir"], cell=spec.name, step="lib-clk-arc", log=workdir / "check.log",
-            cwd=workdir, env=env, timeout=timeout_for("sim"))
-    m = re.search(r"^d0\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
-    assert m, f"independent deck failed, see {workdir / 'check.log'}"
-    return float(m.group(1)) * 1e9
-
-
-@pytest.mark.parametrize("name", SEQ)
-def test_sequential_clock_arc_resimulated_within_10_percent(name, regen):
-    spec = CELLS[name]
-    slew, load = char.SLEWS[2], char.loads_for(spec)[2]
-    gds = build_cell(spec, CHECK / "gds")
-    net = extract(name, gds, CHECK / name / "ext")
-    sim = simulate_clk_rise(spec, net, slew, load, TYP, CHECK / name / "sim")
-    text = liberty.cell_lib_path(ROOT, name, TYP).read_text()
-    i1, i2, rows = liberty.read_table(text, name, spec.outputs[0], spec.sequential["clock"], "cell_rise",
-                                      timing_type="rising_edge")
-    tab = liberty.interpolate(i1, i2, rows, slew, load)
-    rel = abs(tab - sim) / sim
-    record(name, "lib-arc", f"{rel * 100:.1f}%")
-    assert rel <= TOLERANCE, (f"{name} CK rise -> Y rise at {slew} ns / {load} pF: table {tab:.4f} ns, "
-                              f"independent simulation {sim:.4f} ns ({rel * 100:.1f} % > 10 %)")
 
 
 @pytest.mark.parametrize("name", SEQ)

@@ -42,7 +42,9 @@ what had not settled), one for each round of the driver calibration.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import itertools
+import json
 import math
 import os
 import re
@@ -72,8 +74,9 @@ TOL = {
 }
 ENERGY_LOAD_FRAC = 0.01
 # grid points (index_1, index_2) of every delay/transition/power table that are simulated:
-# both ends of both axes and two inner points off the diagonal
-POINTS = ((0, 0), (1, 4), (3, 1), (4, 5))
+# both ends of both axes, the middle, and two inner points off the diagonal. An entry between
+# them is compared with the regenerated library only (tests/test_liberty.py, byte for byte)
+POINTS = ((0, 0), (1, 4), (2, 2), (3, 1), (4, 5))
 CPOINTS = ((0, 0), (2, 2))          # of every 3 x 3 setup/hold table
 
 # ----------------------------------------------------------- the conventions --
@@ -228,29 +231,91 @@ def driver_devices() -> list[tuple[str, str, str]]:
     return out
 
 
+def merge_fingers(text: str) -> str:
+    """Identical MOSFET lines (the fingers of one device, extracted one by one: same nets, model
+    and parameters) as one instance with m=N, which PSP takes as an exact parallel combination;
+    the simulation time goes with the device count."""
+    out, seen = [], {}
+    for ln in text.replace("\n+", " ").splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][0] in "Xx" and tok[5].lower().startswith("sg13_") \
+                and not any(t.lower().startswith("m=") for t in tok[6:]):
+            key = " ".join(tok[1:5] + [tok[5]] + sorted(tok[6:]))
+            if key in seen:
+                seen[key][1] += 1
+                continue
+            seen[key] = [len(out), 1]
+        out.append(ln)
+    for key, (k, n) in seen.items():
+        if n > 1:
+            out[k] += f" m={n}"
+    return "\n".join(out) + "\n"
+
+
+def _canonical(netlist: str) -> str:
+    """A netlist's elements without their instance names, sorted: Magic numbers and orders the
+    same extraction differently from run to run."""
+    lines = []
+    for ln in netlist.splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        lines.append(" ".join(tok[1:]) if tok[0][0] in "XxCcRr" else " ".join(tok))
+    return "\n".join(sorted(lines))
+
+
 class Batch:
     """One ngspice -b run: a deck and a .control list of jobs; each job's .meas names carry
-    its own prefix, so one output holds them all."""
+    its own prefix, so one output holds them all. A job whose deck head, included netlists
+    and commands are the same as an earlier one's (this or another process: build/libcheck/
+    cache/) is not simulated again: a Liberty copy that differs in one table re-simulates only
+    what that table's windows change."""
 
-    def __init__(self, workdir: Path, head: list[str], what: str):
+    def __init__(self, workdir: Path, head: list[str], what: str, cache: Path | None = None):
         self.workdir, self.head, self.what = workdir, head, what
-        self.n = 0
+        self.cache = cache
+        h = hashlib.sha256("\n".join(head).encode())
+        for m in re.finditer(r"^\.include '([^']+)'", "\n".join(head), re.M):
+            f = Path(m.group(1)) if Path(m.group(1)).is_absolute() else workdir / m.group(1)
+            h.update(_canonical(f.read_text()).encode())
+        self.fingerprint = h.hexdigest()
+        self.simulated = 0
+
+    def _key(self, cmds: list[str]) -> str:
+        return hashlib.sha256((self.fingerprint + "\n".join(cmds)).encode()).hexdigest()[:32]
 
     def run(self, jobs: list[tuple[str, list[str]]], tag: str) -> dict[str, dict[str, float]]:
-        self.n += 1
+        vals: dict[str, dict[str, float]] = {}
+        todo = []
+        for prefix, cmds in jobs:
+            hit = self.cache / f"{self._key(cmds)}.json" if self.cache else None
+            if hit and hit.is_file():
+                vals[prefix] = json.loads(hit.read_text())
+            else:
+                todo.append((prefix, cmds))
+        self.simulated += len(todo)
+        if not todo:
+            return vals
         wd = self.workdir
         deck = wd / f"{tag}.cir"
         lines = list(self.head) + [".control"]
-        for prefix, cmds in jobs:
-            lines += cmds + ["destroy all"]
+        for prefix, cmds in todo:
+            lines += [c.replace("@P_", f"{prefix}_") for c in cmds] + ["destroy all"]
         lines += [".endc", ".end"]
         deck.write_text("\n".join(lines) + "\n")
         env = dict(os.environ, PDK=PDK_NAME, OMP_NUM_THREADS="1")
         r = run(["ngspice", "-b", deck.name], cell=self.what, step="libcheck", log=wd / f"{tag}.log",
-                cwd=wd, env=env, timeout=timeout_for("sim"))
-        vals: dict[str, dict[str, float]] = {p: {} for p, _ in jobs}
+                cwd=wd, env=env, timeout=timeout_for("libcheck"))
+        got: dict[str, dict[str, float]] = {p: {} for p, _ in todo}
         for m in re.finditer(r"^(j\d+)_(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", r.stdout, re.M):
-            vals.setdefault(m.group(1), {})[m.group(2).lower()] = float(m.group(3))
+            got.setdefault(m.group(1), {})[m.group(2).lower()] = float(m.group(3))
+        for prefix, cmds in todo:
+            vals[prefix] = got[prefix]
+            if self.cache:
+                self.cache.mkdir(parents=True, exist_ok=True)
+                tmp = self.cache / f".{os.getpid()}.{self._key(cmds)}.tmp"
+                tmp.write_text(json.dumps(got[prefix]))
+                tmp.replace(self.cache / f"{self._key(cmds)}.json")
         return vals
 
 
@@ -258,14 +323,15 @@ class Batch:
 class Bench:
     """The cell of one Liberty file at its corner, in decks of this module's own."""
 
-    def __init__(self, spec, corner: str, point: str | None, root: Path):
+    def __init__(self, spec, corner: str, point: str | None, root: Path, tag: str = ""):
         from flintmux.layout.build import build_cell
         from flintmux.verify.funcsim import rewrite_spice, subckt_ports
         from flintmux.verify.kit import extract
         self.spec, self.corner, self.point = spec, corner, point
         c = CORNERS[corner]
         self.vdd, self.temp, self.section = float(c["vdd"]), float(c["temp"]), c["lib"]
-        self.wd = root / spec.name / (corner + (f"_{point}" if point else ""))
+        self.wd = root / spec.name / (corner + (f"_{point}" if point else "") + (f".{tag}" if tag else ""))
+        self.cache = root / "cache"
         if self.wd.exists():
             shutil.rmtree(self.wd)
         self.wd.mkdir(parents=True)
@@ -273,7 +339,7 @@ class Bench:
         gds = build_cell(spec, self.wd / "gds")
         net = extract(spec.name, gds, self.wd / "ext")
         text, _ = rewrite_spice(net.read_text())
-        (self.wd / "dut.spice").write_text(text)
+        (self.wd / "dut.spice").write_text(merge_fingers(text))
         self.ports = subckt_ports(text, spec.name)
         kit = _kit()
         (self.wd / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
@@ -283,7 +349,7 @@ class Bench:
             self.hold = hold(spec, corner, point, workdir=self.wd / "bias", tag="lb")
         self.ins = [p for p in spec.inputs]
         self.outs = [o for o in spec.outputs]
-        self.batch = Batch(self.wd, self._head(kit), spec.name)
+        self.batch = Batch(self.wd, self._head(kit), spec.name, self.cache)
         self.transients = 0
         self.cal: dict[tuple[str, float], tuple[float, float, float]] = {}
         self.rounds = 0
@@ -372,10 +438,12 @@ class Bench:
                 break
             jobs = []
             for n, it in enumerate(todo):
-                jobs.append((f"j{n}", [c.replace("@P_", f"j{n}_") for c in it.build(longer)]))
+                jobs.append((f"j{n}", it.build(longer)))
             self.rounds += 1
-            vals = (batch or self.batch).run(jobs, f"{tag}{k}")
-            self.transients += len(jobs)
+            bt = batch or self.batch
+            before = bt.simulated
+            vals = bt.run(jobs, f"{tag}{k}")
+            self.transients += bt.simulated - before
             nxt = []
             for (pre, _), it in zip(jobs, todo):
                 res = it.read(vals.get(pre, {}))
@@ -436,7 +504,7 @@ def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> N
         for kind, model, params in devs:
             rail = "vdrv" if kind == "P" else "0"
             head.append(f"XD{kind}{e} cal_{e} gcal {rail} {rail} {model} {params}")
-    cb = Batch(b.wd, head, b.spec.name)
+    cb = Batch(b.wd, head, b.spec.name, b.cache)
     state = {}
     for (pin, slew), (cr, cf) in need.items():
         # a start: the stage's current goes with its multiplier, its slew with C / m
@@ -708,7 +776,7 @@ def check_caps(b: Bench, view: LibView, entries: list) -> dict:
             for k, sim in enumerate((min(vals), max(vals))):
                 entries.append(Entry(f"pin({p})/{attr}[{k}]", "capacitance", float(rng[k]), sim))
         # passive energy: the pin's edges in the states that switch no output
-        passive = [r for it, r in rows if not any(_value(b.spec, o, {**it.side, p: 0}) != _value(b.spec, o, {**it.side, p: 1})
+        passive = [] if b.spec.sequential else [r for it, r in rows if not any(_value(b.spec, o, {**it.side, p: 0}) != _value(b.spec, o, {**it.side, p: 1})
                                                   for o in b.outs)]
         pw = [x for x in g.sub("internal_power") if "related_pin" not in x.attrs]
         if passive and not b.spec.sequential:
@@ -882,7 +950,8 @@ def check_file(path: Path, root: Path | None = None) -> Report:
     spec = CELLS.get(view.cell.name)
     if spec is None:
         raise FlowError(f"{path}: cell {view.cell.name} is not a flintmux cell (flintmux/layout/library.py)")
-    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve())
+    tag = hashlib.sha256(str(path.resolve()).encode()).hexdigest()[:8]
+    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), tag)
     rep = Report(str(path), spec.name, view.corner)
     b.cap_means = check_caps(b, view, rep.entries) if b.ins else {}
     if spec.sequential:
@@ -894,8 +963,353 @@ def check_file(path: Path, root: Path | None = None) -> Report:
     return rep
 
 
+class ClkItem:
+    """Clock to output of a clocked cell at one (clock slew, load): the data pins static (the
+    "rise" pin at !a, the "fall" pin at a), the clock from its driver: a preamble rising edge,
+    then the measured falling edge (output -> a) and rising edge (output -> !a). Per edge
+    {("falling_edge"|"rising_edge", "rise"|"fall"): (delay, transition, energy)}. A clocked
+    cell's static current (its leakage, ~nA) is below 1e-4 of an edge's energy over these
+    windows: the energy is the supply charge less the load's on a rising output, window long
+    enough that the last quarter adds nothing (as EdgeItem)."""
+
+    def __init__(self, b: Bench, a: int, slew: float, load: float, hint: tuple[float, float]):
+        self.b, self.a, self.slew, self.load, self.hint = b, a, slew, load, hint
+        self.key = ("clk", a, slew, load)
+
+    def build(self, longer):
+        b, v, q = self.b, self.b.vdd, self.b.spec.sequential
+        ck, ol = q["clock"], b.outs[0].lower()
+        ramp = self.slew * 1e-9 / 0.6
+        d_hint, t_hint = self.hint
+        w = ramp + b.cal[(ck, self.slew)][2] + ((2.0 * d_hint + 4.0 * t_hint) * 1e-9 + 300e-12) * longer
+        tmax = min(20e-12, max(0.5e-12, min(t_hint * 1e-9, self.slew * 1e-9) / 10))
+        levels = {q["rise"]: 1 - self.a, q["fall"]: self.a}
+        t0, t1, t2 = T_EDGE, T_EDGE + w, T_EDGE + 2 * w
+        tstop = t2 + w
+        self.w, self.edges = w, [(t1, tstop - w), (t2, tstop)]
+        cmds = b._static({**levels, ck: 0}, self.load, {})
+        cmds += b._drive(ck, self.slew, [(t0, v), (t1, 0.0), (t2, v)], 0.0)
+        cmds.append(f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}")
+        for k, (ta, tb), din, val in ((1, (t1, t2 - 1e-12), "FALL", self.a), (2, (t2, tstop - 1e-12), "RISE", 1 - self.a)):
+            od = "RISE" if val else "FALL"
+            lo, hi = (0.2 * v, 0.8 * v) if val else (0.8 * v, 0.2 * v)
+            cmds += [f"meas tran @P_d{k} TRIG v(in_{ck.lower()}) VAL={0.5 * v:g} TD={ta - 1e-12:.6g} {din}=1 "
+                     f"TARG v(n_{ol}) VAL={0.5 * v:g} TD={ta - 1e-12:.6g} {od}=1",
+                     f"meas tran @P_t{k} TRIG v(n_{ol}) VAL={lo:g} TD={ta - 1e-12:.6g} {od}=1 "
+                     f"TARG v(n_{ol}) VAL={hi:g} TD={ta - 1e-12:.6g} {od}=1",
+                     f"meas tran @P_s{k} FIND v(n_{ol}) AT={tb:.6g}"]
+            for tag, te in (("", tb), ("h", tb - 0.25 * w)):
+                cmds += [f"meas tran @P_q{tag}{k} INTEG i(vdd) FROM={ta:.6g} TO={te:.6g}",
+                         f"meas tran @P_qo{tag}{k} INTEG i(vm{ol}) FROM={ta:.6g} TO={te:.6g}"]
+        return cmds
+
+    def read(self, r):
+        v, res = self.b.vdd, {}
+        for k, tt, val in ((1, "falling_edge", self.a), (2, "rising_edge", 1 - self.a)):
+            if any(f"{x}{k}" not in r for x in ("d", "t", "s", "q", "qo", "qh", "qoh")):
+                return None
+            if abs(r[f"s{k}"] - val * v) > SETTLED * v:
+                return None
+            e, e_h = ((-r[f"q{tag}{k}"] - (r[f"qo{tag}{k}"] if val else 0.0)) * v for tag in ("", "h"))
+            if abs(e - e_h) > 0.005 * abs(e) + 0.1 * ENERGY_LOAD_FRAC * self.load * 1e-12 * v * v:
+                return None
+            res[(tt, "rise" if val else "fall")] = (r[f"d{k}"] * 1e9, r[f"t{k}"] * 1e9, e * 1e12)
+        return res
+
+
+def _reference(res: dict, kind: str, e: str, dd: str, cslew: float, load: float) -> float:
+    """Clock to output (ns) of the latch of clock edge `e` when it captures the value a setup
+    (new data) or hold (old data) trial of data edge `dd` expects, with the data static."""
+    tt = "rising_edge" if e == "rise" else "falling_edge"
+    new = 1 if dd == "rise" else 0
+    cap = new if kind == "setup" else 1 - new
+    vals = [r[(tt, "rise" if cap else "fall")][0] for a in (0, 1)
+            for r in [res[("clk", a, cslew, load)]] if (tt, "rise" if cap else "fall") in r]
+    return vals[0]
+
+
+class SeqLeakItem:
+    """Static power of a clocked cell at input state `vec` (pW): the clock makes one full cycle
+    from its level (both latches load their data), then the supply current is read 10 us later
+    (Gear: no ringing on the long steps). Not a DC operating point: a closed latch's can be its
+    metastable one."""
+
+    def __init__(self, b: Bench, vec: dict, load: float):
+        self.b, self.vec, self.load = b, vec, load
+        self.key = ("leak", tuple(sorted(vec.items())))
+
+    def build(self, longer):
+        b, v = self.b, self.b.vdd
+        ck = b.spec.sequential["clock"]
+        c0 = self.vec[ck] * v
+        tstop = T_EDGE + 1e-9 + 40e-12 + 10e-6 * longer + 20e-9
+        return b._static(self.vec, self.load) + [
+            f"alter @vi{ck.lower()}[pulse] = [ {c0:g} {v - c0:g} {T_EDGE:.6g} 20p 20p 1n 1 ]",
+            "option method=gear", f"tran 20n {tstop:.6g} 0 20n", "option method=trap",
+            f"meas tran @P_i FIND i(vdd) AT={tstop - 20e-9:.6g}", f"let @P_p = -@P_i * {v:g} * 1e12", "print @P_p"]
+
+    def read(self, r):
+        return r.get("p")
+
+
+class TrialItem:
+    """One setup/hold trial: the data pin's `dd` edge placed `x` ns from the clock edge at the
+    pins (setup: before it, hold: after it), through the drivers; the other data pin holds the
+    opposite of the value to capture, so the output switches at the clock edge. Result: (pin
+    offset measured, clock-to-output delay or None, settled at the captured value)."""
+
+    def __init__(self, b: Bench, kind: str, edge: str, dd: str, dslew: float, cslew: float, x: float,
+                 shift: float = 0.0, d_hint: float = 0.3):
+        self.b, self.kind, self.edge, self.dd = b, kind, edge, dd
+        self.dslew, self.cslew, self.x, self.shift, self.d_hint = dslew, cslew, x, shift, d_hint
+        self.key = ("trial", kind, edge, dd, dslew, cslew, round(x, 6), round(shift, 6))
+
+    def build(self, longer):
+        b, v, q = self.b, self.b.vdd, self.b.spec.sequential
+        ck, pin = q["clock"], q[self.edge]
+        other = q.get("fall" if self.edge == "rise" else "rise")
+        ol = b.outs[0].lower()
+        rd, rc = self.dslew * 1e-9 / 0.6, self.cslew * 1e-9 / 0.6
+        new = 1 if self.dd == "rise" else 0
+        cap = new if self.kind == "setup" else 1 - new
+        xs = self.x * 1e-9 + self.shift                     # offset asked of the gate edges
+        c0 = v if self.edge == "rise" else 0.0              # clock level before the preamble edge
+        tdc, tdd = b.cal[(ck, self.cslew)][2], b.cal[(pin, self.dslew)][2]
+        before = xs if self.kind == "setup" else -xs        # data 50 % ahead of clock 50 %
+        # preamble: the clock's first edge, then the latch loads the old data and the output
+        # settles before the data edge
+        phase = max(0.0, before) + rd + tdd + rc + 2 * self.d_hint * 1e-9 + 300e-12
+        tc = T_EDGE + rc + phase                            # measured clock edge, gate start
+        clk50 = tc + rc / 2 + tdc
+        td = clk50 - before - rd / 2 - tdd                  # data gate start
+        tstop = max(tc, td) + max(rc, rd) + tdc + tdd + (2 * self.d_hint * 1e-9 + 300e-12) * longer
+        tmax = min(TRIAL_TMAX, max(0.5e-12, min(rd, rc) / 10))
+        cmds = b._static({**({other: 1 - cap} if other else {}), ck: int(c0 > 0), pin: 1 - new}, b.loads0, {})
+        cmds += b._drive(ck, self.cslew, [(T_EDGE, v - c0), (tc, c0)], c0)
+        cmds += b._drive(pin, self.dslew, [(td, new * v)], (1 - new) * v)
+        ced = "RISE" if c0 == 0 else "FALL"                 # the measured edge goes back to c0
+        ced = "FALL" if c0 == 0 else "RISE"
+        od, ddir = ("RISE" if cap else "FALL"), ("RISE" if new else "FALL")
+        cmds += [f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
+                 f"meas tran @P_d TRIG v(in_{ck.lower()}) VAL={0.5 * v:g} TD={tc - 1e-12:.6g} {ced}=1 "
+                 f"TARG v(n_{ol}) VAL={0.5 * v:g} TD={tc - 1e-12:.6g} {od}=1",
+                 f"meas tran @P_s FIND v(n_{ol}) AT={tstop - 1e-12:.6g}",
+                 f"meas tran @P_tc WHEN v(in_{ck.lower()})={0.5 * v:g} TD={tc - 1e-12:.6g} {ced}=1",
+                 f"meas tran @P_tp WHEN v(in_{pin.lower()})={0.5 * v:g} {ddir}=1"]
+        self.cap = cap
+        return cmds
+
+    def read(self, r):
+        if "tc" not in r or "tp" not in r:
+            return None
+        at = (r["tc"] - r["tp"]) if self.kind == "setup" else (r["tp"] - r["tc"])
+        ok_end = "s" in r and abs(r["s"] - self.cap * self.b.vdd) <= SETTLED * self.b.vdd
+        return (at * 1e9, r["d"] * 1e9 if "d" in r else None, ok_end)
+
+
+def _trials(b: Bench, asks: list[tuple], d_hint: float) -> dict:
+    """{ask: (offset at the pins, delay, settled)} for asks (kind, edge, dd, dslew, cslew, x): each
+    trial re-placed until its offset at the pins is within PLACE of x (the drivers' delays into
+    the real pin differ from their calibration into a capacitor: up to ~30 ps at the slowest
+    slews, the same for every trial of one slew pair). The first trial of each slew pair runs
+    alone; the others start from its error."""
+    out, shift = {}, {}
+    first = {}
+    for a in asks:
+        first.setdefault(a[:5], a)
+    todo = list(first.values())
+    rest = [a for a in asks if a not in first.values()]
+    for rnd in range(6):
+        items = {a: TrialItem(b, *a, shift=shift.get(a, 0.0), d_hint=d_hint) for a in todo}
+        res = b.solve(list(items.values()), "trial")
+        nxt = []
+        for a in todo:
+            r = res[items[a].key]
+            out[a] = r
+            err = r[0] - a[5]
+            if os.environ.get("LIBCHECK_DEBUG"):
+                print(f"[libcheck] trial {a}: placed at {r[0]:.5f} ns ({err * 1e3:+.2f} ps)", flush=True)
+            if abs(err) > PLACE:
+                shift[a] = shift.get(a, 0.0) - err * 1e-9
+                nxt.append(a)
+        if rnd == 0:              # the others of each slew pair: its first trial's correction
+            for a in rest:
+                f = first[a[:5]]
+                shift[a] = shift.get(f, 0.0) - (out[f][0] - f[5]) * 1e-9 if abs(out[f][0] - f[5]) > PLACE \
+                    else shift.get(f, 0.0)
+            nxt += rest
+        todo = nxt
+        if not todo:
+            break
+    return out
+
+
+PLACE = 0.001           # ns: a trial's data edge lands within 1 ps of its offset
+# s, step limit of a setup/hold trial (its edges are breakpoints). Limits bisected to 0.5 ps
+# with 20 and 10 ps (flintmux_sermux_1 slow: D0 setup rise [0][0], fall [2][2], D1 hold rise
+# [2][2]) were 199.23 / 142.83 / -87.66 and 199.23 / 142.16 / -87.19 ps
+TRIAL_TMAX = 20e-12
+
+
 def check_sequential(b: Bench, view: LibView, entries: list) -> None:
-    raise FlowError("not yet")
+    spec, v, q = b.spec, b.vdd, b.spec.sequential
+    ck, out = q["clock"], b.outs[0]
+    slews, loads = _axes(view)
+    b.loads0 = loads[0]
+    opin = view.cell.sub("pin", out)
+    groups = [g for g in (opin[0].sub("timing") if opin else [])]
+    # clock to output
+    ttypes = [tt for tt, e in (("rising_edge", "rise"), ("falling_edge", "fall")) if q.get(e)]
+    for tt in ttypes:
+        if not [g for g in groups if g.attrs.get("timing_type") == tt]:
+            entries.append(Verdict(f"pin({out})/timing[{ck},{tt}]", False, "missing"))
+    items = {}
+    for i, j in POINTS:
+        hint = max((_hint(view, g, i, j) for g in groups), default=(0.3, 0.1))
+        for a in (0, 1):
+            it = ClkItem(b, a, slews[i], loads[j], hint)
+            items[it.key] = it
+    # setup/hold drivers: every data pin and the clock at the constraint axes
+    cons = []
+    for e in ("rise", "fall"):
+        d = q.get(e)
+        dp = view.cell.sub("pin", d) if d else []
+        for kind in ("setup", "hold"):
+            tt = f"{kind}_{'rising' if e == 'rise' else 'falling'}"
+            g = [x for x in (dp[0].sub("timing") if dp else []) if x.attrs.get("timing_type") == tt
+                 and x.attrs.get("related_pin") == ck] if d else []
+            if d and not g:
+                entries.append(Verdict(f"pin({d})/timing[{ck},{tt}]", False, "missing"))
+                continue
+            for dd in ("rise", "fall"):
+                tab = g[0].sub(f"{dd}_constraint") if g else []
+                if not tab:
+                    entries.append(Verdict(f"pin({d})/timing[{ck},{tt}]/{dd}_constraint", False, "missing"))
+                    continue
+                cons.append((d, e, kind, tt, dd, view.table(tab[0])))
+    need = {(ck, s) for s in {slews[i] for i, _ in POINTS}}
+    for _, e, _, _, _, (i1, i2, _) in cons:
+        for i, j in CPOINTS:
+            need |= {(q[e], i1[i]), (ck, i2[j])}
+            # the trials' reference: clock to output with the data far away, at this clock
+            # slew and the smallest load (a clock item: its data are static)
+            k = min(range(len(slews)), key=lambda n: abs(slews[n] - i2[j]))
+            hint = max((_hint(view, g, k, 0) for g in groups), default=(0.3, 0.1))
+            for a in (0, 1):
+                it = ClkItem(b, a, i2[j], loads[0], hint)
+                items.setdefault(it.key, it)
+    calibrate(b, {k: b.cap_means[k[0]] for k in need})
+    res = b.solve(list(items.values()), "clk")
+    for tt in ttypes:
+        g = [x for x in groups if x.attrs.get("timing_type") == tt]
+        if not g:
+            continue
+        sense = g[0].attrs.get("timing_sense")
+        entries.append(Verdict(f"pin({out})/timing[{ck},{tt}]/timing_sense", sense == "non_unate",
+                               f"Liberty {sense}: the output takes either value at a clock edge (non_unate)"))
+        for i, j in POINTS:
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                edge, k = ("rise" if "rise" in name else "fall"), (0 if name.startswith("cell") else 1)
+                sim = [res[("clk", a, slews[i], loads[j])].get((tt, edge)) for a in (0, 1)]
+                sim = [x[k] for x in sim if x]
+                tab = g[0].sub(name)
+                if not tab:
+                    entries.append(Verdict(f"pin({out})/timing[{ck},{tt}]/{name}", False, "missing"))
+                    continue
+                _, _, rows = view.table(tab[0])
+                entries.append(Entry(f"pin({out})/timing[{ck},{tt}]/{name}[{i}][{j}]", "timing", rows[i][j], max(sim)))
+    pw = [x for x in (opin[0].sub("internal_power") if opin else []) if x.attrs.get("related_pin") == ck]
+    if not pw:
+        entries.append(Verdict(f"pin({out})/internal_power[{ck}]", False, "missing"))
+    for i, j in POINTS:
+        floor = ENERGY_LOAD_FRAC * loads[j] * v ** 2
+        for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            sims = [res[("clk", a, slews[i], loads[j])].get((tt, edge)) for a in (0, 1) for tt in ttypes]
+            sims = [x[2] for x in sims if x]
+            tab = pw[0].sub(name) if pw else []
+            if tab:
+                _, _, rows = view.table(tab[0])
+                entries.append(Entry(f"pin({out})/internal_power[{ck}]/{name}[{i}][{j}]", "energy", rows[i][j],
+                                     sum(sims) / len(sims), floor))
+    # setup / hold: bracket the table value by +- its tolerance
+    # clock to output at the slowest constraint clock slew (the delay axis point at or above it)
+    k = next((n for n, x in enumerate(slews) if x >= max(c[5][1][-1] for c in cons)), len(slews) - 1) if cons else 0
+    d_hint = max((_hint(view, g, k, 0)[0] for g in groups), default=0.6)
+    asks = []
+    for d, e, kind, tt, dd, (i1, i2, rows) in cons:
+        for i, j in CPOINTS:
+            val = rows[i][j]
+            tol = max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+            for x in (val + tol - PLACE, val - tol + PLACE):      # inset: placed within PLACE
+                asks.append((kind, e, dd, i1[i], i2[j], round(x, 6)))
+    got = _trials(b, sorted(set(asks)), d_hint)
+    for d, e, kind, tt, dd, (i1, i2, rows) in cons:
+        for i, j in CPOINTS:
+            val = rows[i][j]
+            tol = max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+            d_ref = _reference(res, kind, e, dd, i2[j], loads[0])
+            place = f"pin({d})/timing[{ck},{tt}]/{dd}_constraint[{i}][{j}]"
+
+            def passes(r):
+                return r[1] is not None and r[2] and r[1] <= (1 + PUSHOUT) * d_ref
+            hi = got[(kind, e, dd, i1[i], i2[j], round(val + tol - PLACE, 6))]
+            lo = got[(kind, e, dd, i1[i], i2[j], round(val - tol + PLACE, 6))]
+            if not (val - tol - 1e-6 <= lo[0] and hi[0] <= val + tol + 1e-6):
+                entries.append(Verdict(place, False, f"trials not placed within +-{tol * 1e3:.0f} ps of {val:.4g} ns "
+                                                     f"({lo[0]:.4g}, {hi[0]:.4g}); see {b.wd}"))
+                continue
+            ok = passes(hi) and not passes(lo)
+            entries.append(Verdict(place, ok, f"Liberty {val:.4g} ns: at {hi[0]:.4g} ns "
+                                   f"{'captured' if passes(hi) else 'LOST'}, at {lo[0]:.4g} ns "
+                                   f"{'CAPTURED' if passes(lo) else 'lost'} (+-{tol * 1e3:.0f} ps, "
+                                   f"clock to output within {PUSHOUT:.0%} of {d_ref:.4g} ns)"))
+    check_leakage(b, view, entries, [SeqLeakItem(b, vec, loads[0]) for vec in _states(b.ins)])
+
+
+def constraint_limit(path: Path, place: str, res: float = 0.0005, root: Path | None = None) -> float:
+    """The true limit (ns, at the pins) behind the setup/hold entry `place` of file `path`
+    (e.g. "pin(D0)/timing[CK,setup_rising]/rise_constraint[0][0]"): the smallest offset whose
+    trial passes, bisected to `res` between the entry's value -+ 3 tolerances. For showing
+    where the bracket gate bites (tests)."""
+    from flintmux.layout.library import CELLS
+    m = re.fullmatch(r"pin\((\w+)\)/timing\[(\w+),((setup|hold)_(rising|falling))\]/(rise|fall)_constraint"
+                     r"\[(\d)\]\[(\d)\]", place)
+    if not m:
+        raise FlowError(f"not a setup/hold entry: {place}")
+    d, ck, tt, kind, ef, dd, i, j = m.group(1), m.group(2), m.group(3), m.group(4), m.group(5), m.group(6), \
+        int(m.group(7)), int(m.group(8))
+    path = Path(path)
+    view = LibView.read(path)
+    spec = CELLS[view.cell.name]
+    tag = hashlib.sha256(str(path.resolve()).encode()).hexdigest()[:8]
+    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), tag + "L")
+    b.cap_means = check_caps(b, view, [])
+    slews, loads = _axes(view)
+    b.loads0 = loads[0]
+    e = "rise" if ef == "rising" else "fall"
+    g = [x for x in view.cell.sub("pin", d)[0].sub("timing") if x.attrs.get("timing_type") == tt][0]
+    i1, i2, rows = view.table(g.sub(f"{dd}_constraint")[0])
+    calibrate(b, {(d, i1[i]): b.cap_means[d], (ck, i2[j]): b.cap_means[ck]})
+    groups = view.cell.sub("pin", spec.outputs[0])[0].sub("timing")
+    k = next((n for n, x in enumerate(slews) if x >= i2[-1]), len(slews) - 1)
+    d_hint = max(_hint(view, x, k, 0)[0] for x in groups)
+    kk = min(range(len(slews)), key=lambda n: abs(slews[n] - i2[j]))
+    hint = max(_hint(view, x, kk, 0) for x in groups)
+    clk = [ClkItem(b, a, i2[j], loads[0], hint) for a in (0, 1)]
+    d_ref = _reference(b.solve(clk, "clk"), kind, e, dd, i2[j], loads[0])
+
+    def passes(x):
+        r = _trials(b, [(kind, e, dd, i1[i], i2[j], round(x, 6))], d_hint)[(kind, e, dd, i1[i], i2[j], round(x, 6))]
+        return r[1] is not None and r[2] and r[1] <= (1 + PUSHOUT) * d_ref
+    val = rows[i][j]
+    tol = max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+    lo, hi = val - 3 * tol, val + 3 * tol
+    if passes(lo) or not passes(hi):
+        raise FlowError(f"{path} {place}: the limit is not within {val:.4g} +- {3 * tol:.4g} ns")
+    while hi - lo > res:
+        mid = 0.5 * (lo + hi)
+        lo, hi = (lo, mid) if passes(mid) else (mid, hi)
+    return hi
 
 
 # ------------------------------------------------------------------ command ---
@@ -928,13 +1342,23 @@ def main(argv=None) -> int:
     ap.add_argument("--committed", action="store_true", help="every committed cells/<cell>/<cell>_*.lib")
     ap.add_argument("--jobs", type=int, default=1, help="files checked in parallel (default 1)")
     ap.add_argument("--all", action="store_true", help="list every entry, not only the failing ones")
+    ap.add_argument("--json", type=Path, help="also write every file's verdict and entries here")
     a = ap.parse_args(argv)
     files = list(a.files) + (committed_files() if a.committed else [])
     if not files:
         print("flintmux: error: no Liberty file given; name files or pass --committed", file=sys.stderr)
         return 2
     bad = 0
-    for path, rep, err in check_files(files, a.jobs):
+    results = check_files(files, a.jobs)
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        tmp = a.json.with_suffix(".tmp")
+        tmp.write_text(json.dumps([dict(file=str(Path(p).resolve()), error=err, ok=bool(rep and rep.ok),
+                                        seconds=rep.seconds if rep else 0.0,
+                                        entries=[dict(place=e.place, ok=e.ok, text=str(e)) for e in
+                                                 (rep.entries if rep else [])]) for p, rep, err in results], indent=1))
+        tmp.replace(a.json)
+    for path, rep, err in results:
         if rep is None:
             print(f"{path}: ERROR: {err}")
             bad += 1

@@ -80,7 +80,8 @@ compares the LEF alone).
       verify/                layer 2: kit (kit DRC, kit LVS, Magic extraction), funcsim (extracted SPICE
                              vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog),
                              crossviews (Liberty arcs vs specify, Liberty function vs Verilog),
-                             unmet (the unmet list and its goal checks), biasdc (bias holds, the
+                             unmet (the unmet list and its goal checks), libcheck (every Liberty
+                             entry against its own simulation of the cell), biasdc (bias holds, the
                              tunable delay curve, bias DC), slices/slicebench (slice
                              LVS without devices, decap/tie/swing-reference DC benches)
       views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, slicesheet, release (bundle)
@@ -313,11 +314,40 @@ same circuit. Corners as the kit names them: typ_1p20V_25C (mos_tt),
 slow_1p08V_125C (mos_ss), fast_1p32V_m40C (mos_ff); kit units and thresholds
 (delay 50 %, slew 20-80 %). Output is byte-identical for the same source: after
 a generator change, rerun `make views-liberty` and commit the `.lib` files with it
-(`make check` compares them byte for byte, re-simulates one arc per cell within
-10 %, and has OpenSTA read every file). `make check` starts that
-characterization in the background at the beginning of the run (log
+(`make check` compares them byte for byte with a fresh characterization, checks every entry
+of every file against an independent simulation, below, and has OpenSTA read every file).
+`make check` starts that characterization in the background at the beginning of the run (log
 `build/char/regen.log`), so its ngspice processes fill the cores the other,
 mostly single-process checks leave idle; the Liberty tests wait for it.
+
+**Every entry against an independent simulation (issue 24).** The byte comparison cannot see a
+fault of the characterizer or the writer: it moves both sides. `python -m flintmux.verify.libcheck
+[--committed] [FILE.lib ...]` reads a one-cell Liberty file, rebuilds and extracts the cell, and
+simulates it with ngspice decks of its own (it imports nothing of `flintmux.char`; the conventions
+it re-implements are the ones this section states, with its own driver calibration and its own
+pin capacitances), then compares what a timer reads: `cell_rise`, `cell_fall`, `rise_transition`,
+`fall_transition` of every timing group (unconditional: the worst side state; `when`: its own)
+and every `internal_power` table at five grid points of the table's own axes (`POINTS`: both ends
+of both axes, the middle and two off-diagonal points), each `timing_sense` against the cell's
+function, every input's `capacitance`, `rise_`/`fall_capacitance` and their ranges, passive pin
+energies, cell and per-state leakage, and each setup/hold table of both data edges at two points by
+bracketing: the data edge placed at the entry + its tolerance must be captured, at the entry - its
+tolerance lost. Tolerance (`libcheck.TOL`): 10 % of the simulated value (the statement of work's
+"within 10 %"), with an absolute floor for values near zero (delays 1 ps, capacitances 0.1 fF,
+leakage 1 pW, energies 1 % of the point's C VDD^2); setup/hold 10 % or 10 ps. `make check`
+(`tests/test_libcheck.py`) runs it on every committed per-cell file in the background (report
+`build/libcheck/committed.json`), shows that each fault of shared case c-lib-entries (setup/hold
+data edges swapped, cell_rise and cell_fall swapped, fall_transition halved, an x16 input's
+capacitance set to the bottom of its range; `tests/fixtures/c-lib-entries/`) is rejected by name
+while the file it came from passes, gives the c-gate-edges verdicts (A -> Y cell_rise x1.12 and
+x0.88 fail, x1.08 .. x0.92 pass), and sets one entry of each kind to the simulation +- 1.03 and
++- 0.97 times its allowed deviation (fail, pass); a setup entry is set 2.5 ps past and inside the
+true limit on both ends of its bracket. What it does not see: an entry off the checked points
+(e.g. one corrupted table value at slew index 1, load index 2) is compared only with the
+regenerated library, byte for byte; a swap of two tables, or a factor, that moves no checked value
+by more than the tolerance (e.g. cell_rise and cell_fall of a cell whose two edges are within 10 %
+of each other) passes, as it changes what a timer reads by less than that; `lib/flintmux_<corner>.lib`
+is checked through its cells (each cell group must equal its checked per-cell file byte for byte).
 **Input waveform (issue 15): an active driver, the kit's convention.** The kit characterized
 `sg13g2_stdcell` "with 'buf_1' active driver setting for all input pins" (its
 `doc/ReleaseNotes.txt`, Rev0.1.0). Ours: the switching input pin is driven by the output stage
