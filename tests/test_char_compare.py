@@ -1,16 +1,25 @@
 """flintmux.char.compare: a new Liberty set against the committed one, within tolerances.
-Equal sets pass; a delay moved past its tolerance, or a group lost, fails."""
+Equal sets pass; a group lost fails; every tolerance class fails just past each of its bounds
+and passes just inside, above and below the reference (issue 26); the c-gate-edges files
+(tests/fixtures/c-gate-edges/) get the verdicts their README gives."""
 from __future__ import annotations
 
+import functools
 import re
 import shutil
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+from pathlib import Path
+
+import pytest
 
 from flintmux.char import compare
 from flintmux.layout.build import BUILD
 from flintmux.layout.template import ROOT
+from flintmux.views import liberty, libread
 
 CELL, CORNER = "flintmux_tinv_1", "typ_1p20V_25C"
 REL = f"cells/{CELL}/{CELL}_{CORNER}.lib"
+EDGES = Path(__file__).parent / "fixtures" / "c-gate-edges"
 
 
 def _copy_with(text: str, tag: str):
@@ -23,14 +32,6 @@ def _copy_with(text: str, tag: str):
     return root
 
 
-def _scale_first_cell_rise(text: str, factor: float) -> str:
-    """The first value of the first cell_rise table, times `factor` (4 significant digits)."""
-    k = text.index("cell_rise (")
-    m = re.compile(r'values \( \\\n\s*"([0-9.]+)').search(text, k)
-    v = float(m.group(1))
-    return text[:m.start(1)] + f"{v * factor:.4g}" + text[m.end(1):]
-
-
 def _run(root):
     return compare.compare(root, ROOT, [CELL], [CORNER])
 
@@ -40,18 +41,156 @@ def test_equal_set_passes():
     assert diffs and all(d.ok for d in diffs)
 
 
-def test_delay_within_tolerance_passes_and_beyond_fails():
-    text = (ROOT / REL).read_text()
-    small = _run(_copy_with(_scale_first_cell_rise(text, 1.003), "small"))
-    assert all(d.ok for d in small), [d for d in small if not d.ok][:3]
-    big = _run(_copy_with(_scale_first_cell_rise(text, 1.5), "big"))
-    bad = [d for d in big if not d.ok]
-    assert len(bad) == 1 and bad[0].kind == "timing" and "cell_rise" in bad[0].place
-
-
 def test_lost_group_fails():
     text = (ROOT / REL).read_text()
     cut = re.sub(r"\n    leakage_power \(\) \{.*?\n    \}", "", text, count=1, flags=re.S)
     assert cut != text
     diffs = _run(_copy_with(cut, "lost"))
     assert any(not d.ok and "leakage_power" in d.place for d in diffs)
+
+
+# ----------------------------------------------------------------- c-gate-edges (issue 26)
+def _edge_verdicts() -> dict[str, bool]:
+    """{factor: must pass} from the fixture README's column for this gate."""
+    rows = [[c.strip() for c in ln.strip().strip("|").split("|")]
+            for ln in (EDGES / "README.md").read_text().splitlines() if ln.startswith("|")]
+    col = next(i for i, h in enumerate(rows[0]) if "flintmux.char.compare" in h)
+    out = {}
+    for r in rows[2:]:
+        verdict = r[col].split()[:2]
+        assert verdict in (["must", "pass"], ["must", "fail"]), r
+        out.update({f: verdict[1] == "pass" for f in r[0].split(", ")})
+    return out
+
+
+def test_gate_edge_files_get_the_readme_verdicts():
+    """Each file (A -> Y cell_rise scaled) in place of the committed one: the verdict its README
+    gives, and every failing value is in that table."""
+    verdicts = _edge_verdicts()
+    files = sorted(EDGES.glob(f"x*__{CELL}_{CORNER}.lib"))
+    assert sorted(f.name.split("__")[0][1:] for f in files) == sorted(verdicts)
+    table = "pin(Y)/timing[related_pin=A,timing_type=combinational]/cell_rise/values["
+    wrong = []
+    for f in files:
+        factor = f.name.split("__")[0][1:]
+        diffs = _run(_copy_with(f.read_text(), f"edge_{factor}"))
+        bad = [d for d in diffs if not d.ok]
+        named = ", ".join(f"{d.place.rsplit('/', 1)[-1]} {d.ref} -> {d.new} ({d.err:.2f} x allowed)" for d in bad)
+        if any(table not in d.place for d in bad):
+            wrong.append(f"x{factor}: a value outside A -> Y cell_rise failed: {named}")
+        elif bool(bad) == verdicts[factor]:
+            wrong.append(f"x{factor}: {'failed' if bad else 'passed'} ({named or 'every value within'}); "
+                         f"README: must {'pass' if verdicts[factor] else 'fail'}")
+    assert not wrong, "\n".join(wrong)
+
+
+# ----------------------------------------------------------------- each bound, both sides (issue 26)
+# the files the places come from: the pilot at typ, at fast (leakage below 50 pW, where 1 pW
+# governs) and a cell with setup/hold tables
+REFS = [(CELL, CORNER), (CELL, "fast_1p32V_m40C"), ("flintmux_sermux_1", CORNER)]
+BOUNDS = [(k, b) for k in compare.TOL for b in
+          (("equal",) if k == "exact" else ("relative", "absolute") + (("load energy",) if k == "power" else ()))]
+CLEAR = 1.25        # the chosen place's bound is at least this much above the class's other bounds
+
+
+@functools.lru_cache(maxsize=None)
+def _flat(cell: str, corner: str) -> dict[str, object]:
+    return compare.flatten(libread.parse((ROOT / "cells" / cell / f"{cell}_{corner}.lib").read_text()))
+
+
+def _bounds(d: compare.Diff) -> dict[str, float]:
+    rel, ab = compare.TOL[d.kind]
+    return {"relative": rel * abs(d.ref), "absolute": ab, "load energy": d.floor}
+
+
+def _place(kind: str, bound: str) -> tuple[dict, compare.Diff, float]:
+    """(reference file flattened, the place, the deviation it allows): a non-zero value of the
+    class where `bound` governs most clearly (compare's own TOL and load-energy floor)."""
+    best = None
+    for cell, corner in REFS:
+        a = _flat(cell, corner)
+        for d in compare.compare_values(a, a, f"{cell} {corner}"):
+            if d.kind != kind or not isinstance(d.ref, float) or d.ref == 0:
+                continue
+            if bound == "equal":
+                return a, d, 0.0
+            b = _bounds(d)
+            others = max(v for n, v in b.items() if n != bound)
+            if b[bound] > CLEAR * others and (best is None or b[bound] / others > best[0]):
+                best = (b[bound] / others, a, d, b[bound])
+    assert best, f"no {kind} value in {REFS} where the {bound} bound governs by {CLEAR}x"
+    return best[1:]
+
+
+def _step(x: float) -> Decimal:
+    """The step of the last digit liberty.fmt writes at x (SIG significant digits)."""
+    return Decimal(1).scaleb(Decimal(repr(abs(x))).adjusted() - (liberty.SIG - 1))
+
+
+def _written(x: Decimal) -> float:
+    """x as the writer prints it, read back; x must print without rounding."""
+    s = liberty.fmt(float(x))
+    assert Decimal(s) == x, f"{x} prints as {s}"
+    return float(s)
+
+
+def edge_values(ref: float, allowed: float, sign: int) -> tuple[float, float]:
+    """(just past, just inside) the bound ref + sign * allowed: the nearest values the writer
+    prints beyond it and within it, each at least a tenth of a printed step from it so the
+    gate's float arithmetic cannot tip it (with nothing allowed, just inside is ref itself)."""
+    edge = ref + sign * allowed
+    q = _step(edge)
+    n = Decimal(repr(edge)) / q
+    if sign > 0:
+        past, inside = (n.to_integral_value(ROUND_FLOOR) + 1) * q, (n.to_integral_value(ROUND_CEILING) - 1) * q
+    else:
+        past, inside = (n.to_integral_value(ROUND_CEILING) - 1) * q, (n.to_integral_value(ROUND_FLOOR) + 1) * q
+    if abs(float(past) - edge) < float(q) / 10:
+        past += sign * q
+    if abs(float(inside) - edge) < float(q) / 10:
+        inside -= sign * q
+    return _written(past), (_written(inside) if allowed else ref)
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+@pytest.mark.parametrize("kind,bound", BOUNDS)
+def test_bound_bites_just_past_and_not_just_inside(kind, bound, side):
+    a, d, allowed = _place(kind, bound)
+    assert float(liberty.fmt(d.ref)) == d.ref, f"{d.place}: {d.ref} is not as the writer prints it"
+    past, inside = edge_values(d.ref, allowed, 1 if side == "above" else -1)
+    if allowed:
+        # just: the failing value at most 20 % of the bound beyond it, the passing one a real
+        # deviation within 20 % of it
+        assert abs(past - d.ref) <= 1.2 * allowed and 0.8 * allowed <= abs(inside - d.ref) < allowed, \
+            (d.ref, allowed, past, inside)
+    for value, ok in ((past, False), (inside, True)):
+        b = dict(a)
+        b[d.place] = value
+        got = {x.place: x for x in compare.compare_values(a, b, d.file)}
+        x = got[d.place]
+        assert x.kind == kind and x.ok is ok, \
+            (f"{d.file} {d.place} ({kind}, {bound} bound {allowed:g}): {d.ref} -> {value} "
+             f"{'passed' if x.ok else 'failed'} ({x.err:.3f} x allowed); must {'pass' if ok else 'fail'}")
+        assert all(y.ok for p, y in got.items() if p != d.place)
+
+
+# the docstring is the one place the tolerances are written out (the README points to it)
+UNITS = {"timing": (1e3, "ps"), "constraint": (1e3, "ps"), "power": (1e3, "fJ"), "leakage": (1.0, "pW"),
+         "capacitance": (1e3, "fF")}
+
+
+def test_docstring_states_the_tolerances():
+    doc = compare.__doc__
+    bad = []
+    for kind, (rel, ab) in compare.TOL.items():
+        k = doc.index(f"* [{kind}]")
+        text = " ".join(doc[k:doc.index("\n*", k + 1) if "\n*" in doc[k + 1:] else None].split())
+        if kind == "exact":
+            want = ["equal"]
+        else:
+            scale, unit = UNITS[kind]
+            want = [f"{rel * 100:g} % or {round(ab * scale, 9):g} {unit}"]
+            if kind == "power":
+                want.append(f"{compare.LOAD_ENERGY_FRAC * 100:g} % of the point's load energy")
+        bad += [f"[{kind}] does not say {w!r}: {text}" for w in want if w not in text]
+    assert not bad, bad

@@ -4,25 +4,30 @@ value by value, within stated tolerances.
     python -m flintmux.char.compare [--new ROOT] [--ref ROOT] [--corner C ...] [--common] [CELL ...]
 
 --new (default build/views, where ``python -m flintmux.char`` writes) and --ref (default
-the repository) hold cells/<cell>/<cell>_<corner>.lib. Every number of every group is
-matched by its place (cell, pin, timing group keyed by related_pin / timing_type / when,
-table name, row, column); a group or value that is in one set and not in the other is
-reported as a structural difference (--common: counted, not judged).
+the repository) hold cells/<cell>/<cell>_<corner>.lib. Every number of every group below the
+library's header is matched by its place (cell, pin, timing group keyed by related_pin /
+timing_type / when, table name, row, column); a group or value that is in one set and not in
+the other is reported as a structural difference (--common: counted, not judged). The header's
+own attributes (units, thresholds, defaults) are not compared: the writer fixes them.
 
-Tolerances (a value passes if it is within EITHER the relative OR the absolute bound; the
-absolute bound keeps values near zero from failing on noise):
+Tolerances (``TOL``; a value passes if |new - ref| is at most the larger of the relative bound
+times |ref| and the absolute bound, so it passes within EITHER; the absolute bound keeps values
+near zero from failing on noise). Each class [in brackets] is shown to bite just past each of
+its bounds, above and below the reference, in tests/test_char_compare.py:
 
-* delays and transitions (cell_*, *_transition): 1 % or 1 ps;
-* setup/hold constraints: 3 % or 5 ps. The search resolves 2 ps, but the limit (clock-to-
-  output pushed out by 10 %) sits where the pushout changes ~2 %/ps, so a 1 % change of the
-  reference delay (step pattern, netlist order) moves it ~5 ps: flintmux_sermux_1 moved up to
-  7.3 ps (2.3 %) with the step limit (issue 8) and 10.9 ps (2.2 %) with this search;
-* internal energy tables: 3 % or 0.5 % of the point's load energy C VDD^2 (the internal
-  energy is the supply energy minus the load's, both ~C VDD^2: a 4x finer time step moved
-  committed values of flintmux_tinv_16 by up to 0.23 % of it, several times their own size
-  where the internal energy is near zero);
-* leakage: 2 % or 1 pW; pin capacitances: 2 % or 0.05 fF;
-* anything else numeric (areas, limits, axes): equal to the printed digit.
+* [timing] delays and transitions (cell_*, *_transition): 1 % or 1 ps;
+* [constraint] setup/hold constraints: 3 % or 5 ps. The search resolves 2 ps, but the limit
+  (clock-to-output pushed out by 10 %) sits where the pushout changes ~2 %/ps, so a 1 % change
+  of the reference delay (step pattern, netlist order) moves it ~5 ps: flintmux_sermux_1 moved
+  up to 7.3 ps (2.3 %) with the step limit (issue 8) and 10.9 ps (2.2 %) with this search;
+* [power] internal energy tables: 3 % or 0.02 fJ, the absolute bound raised to 0.5 % of the
+  point's load energy C VDD^2 where that is larger (``LOAD_ENERGY_FRAC``; C the table's load,
+  VDD the library's nom_voltage; the internal energy is the supply energy minus the load's,
+  both ~C VDD^2: a 4x finer time step moved committed values of flintmux_tinv_16 by up to
+  0.23 % of it, several times their own size where the internal energy is near zero);
+* [leakage] leakage: 2 % or 1 pW;
+* [capacitance] pin capacitances: 2 % or 0.05 fF;
+* [exact] anything else (areas, limits, axes, strings): equal to the printed digit.
 
 Exit status 0 if every value passes, 1 otherwise; the worst values are listed either way.
 """
@@ -44,7 +49,6 @@ TOL = {
     "timing": (0.01, 0.001),
     "constraint": (0.03, 0.005),
     "power": (0.03, 2e-5),            # absolute part: at least LOAD_ENERGY_FRAC * C VDD^2
-
     "leakage": (0.02, 1.0),
     "capacitance": (0.02, 5e-5),
     "exact": (0.0, 0.0),
@@ -131,8 +135,12 @@ class Diff:
 
 
 def compare_files(ref: Path, new: Path, label: str) -> list[Diff]:
-    a = flatten(libread.parse(ref.read_text()))
-    b = flatten(libread.parse(new.read_text()))
+    return compare_values(flatten(libread.parse(ref.read_text())), flatten(libread.parse(new.read_text())), label)
+
+
+def compare_values(a: dict[str, object], b: dict[str, object], label: str) -> list[Diff]:
+    """Every place of two flattened files (``flatten``: `a` the reference, `b` the new one) judged
+    within its tolerance class."""
     out = []
     for place in sorted(set(a) | set(b)):
         if place.startswith("comment") or "/" not in place:

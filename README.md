@@ -367,9 +367,13 @@ Regenerating after a cell change (e.g. on main after merging a redesign):
     python -m flintmux.char --commit         # write the committed .lib files, then commit
 
 `flintmux.char.compare` matches every value by its place and reports the worst
-ones; tolerances (stated in its docstring): delays/transitions 1 % or 1 ps,
-setup/hold 5 ps, energies 3 %, leakage and capacitances 2 %. Exit 1 if any
-value is outside.
+ones; exit 1 if any value is outside its tolerance. The tolerances (a relative and an
+absolute bound per class: delays and transitions, setup/hold, energies, leakage, pin
+capacitances; anything else exact) are its `TOL` table, written out in its docstring
+(a test holds the docstring to the table). `tests/test_char_compare.py` shows each bound
+of each class failing one printed step (4th significant digit) past it and passing one
+step inside, above and below the reference, and gives the verdicts of
+`tests/fixtures/c-gate-edges/` (the pilot's A -> Y cell_rise scaled x0.88 .. x1.12).
 
 ## Monte Carlo (issue 16, phase 2)
 
