@@ -98,14 +98,24 @@ def _flat(cell: str, corner: str) -> dict[str, object]:
     return compare.flatten(libread.parse((ROOT / "cells" / cell / f"{cell}_{corner}.lib").read_text()))
 
 
-def _bounds(d: compare.Diff) -> dict[str, float]:
+def _load_energy(a: dict[str, object], place: str) -> float:
+    """LOAD_ENERGY_FRAC x C VDD^2 at an energy table's point, worked out here (not taken from
+    compare): C its column's load (the table's index_2), VDD the library's nom_voltage."""
+    m = re.fullmatch(r"(.*)/values\[\d+\]\[(\d+)\]", place)
+    loads = str(a.get(m.group(1) + "/index_2", "")).replace(",", " ").split()
+    j = int(m.group(2))
+    return compare.LOAD_ENERGY_FRAC * float(loads[j]) * float(a["nom_voltage"]) ** 2 if j < len(loads) else 0.0
+
+
+def _bounds(a: dict[str, object], d: compare.Diff) -> dict[str, float]:
     rel, ab = compare.TOL[d.kind]
-    return {"relative": rel * abs(d.ref), "absolute": ab, "load energy": d.floor}
+    return {"relative": rel * abs(d.ref), "absolute": ab,
+            "load energy": _load_energy(a, d.place) if d.kind == "power" else 0.0}
 
 
 def _place(kind: str, bound: str) -> tuple[dict, compare.Diff, float]:
     """(reference file flattened, the place, the deviation it allows): a non-zero value of the
-    class where `bound` governs most clearly (compare's own TOL and load-energy floor)."""
+    class where `bound` governs most clearly (compare's TOL and LOAD_ENERGY_FRAC)."""
     best = None
     for cell, corner in REFS:
         a = _flat(cell, corner)
@@ -114,7 +124,7 @@ def _place(kind: str, bound: str) -> tuple[dict, compare.Diff, float]:
                 continue
             if bound == "equal":
                 return a, d, 0.0
-            b = _bounds(d)
+            b = _bounds(a, d)
             others = max(v for n, v in b.items() if n != bound)
             if b[bound] > CLEAR * others and (best is None or b[bound] / others > best[0]):
                 best = (b[bound] / others, a, d, b[bound])
