@@ -7,11 +7,12 @@ from __future__ import annotations
 import functools
 import re
 import shutil
-from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
+from edges import edge_values, sig_step
 from flintmux.char import compare
 from flintmux.layout.build import BUILD
 from flintmux.layout.template import ROOT
@@ -132,34 +133,11 @@ def _place(kind: str, bound: str) -> tuple[dict, compare.Diff, float]:
     return best[1:]
 
 
-def _step(x: float) -> Decimal:
-    """The step of the last digit liberty.fmt writes at x (SIG significant digits)."""
-    return Decimal(1).scaleb(Decimal(repr(abs(x))).adjusted() - (liberty.SIG - 1))
-
-
 def _written(x: Decimal) -> float:
-    """x as the writer prints it, read back; x must print without rounding."""
+    """x as the writer prints it (liberty.fmt), read back; x must print without rounding."""
     s = liberty.fmt(float(x))
     assert Decimal(s) == x, f"{x} prints as {s}"
     return float(s)
-
-
-def edge_values(ref: float, allowed: float, sign: int) -> tuple[float, float]:
-    """(just past, just inside) the bound ref + sign * allowed: the nearest values the writer
-    prints beyond it and within it, each at least a tenth of a printed step from it so the
-    gate's float arithmetic cannot tip it (with nothing allowed, just inside is ref itself)."""
-    edge = ref + sign * allowed
-    q = _step(edge)
-    n = Decimal(repr(edge)) / q
-    if sign > 0:
-        past, inside = (n.to_integral_value(ROUND_FLOOR) + 1) * q, (n.to_integral_value(ROUND_CEILING) - 1) * q
-    else:
-        past, inside = (n.to_integral_value(ROUND_CEILING) - 1) * q, (n.to_integral_value(ROUND_FLOOR) + 1) * q
-    if abs(float(past) - edge) < float(q) / 10:
-        past += sign * q
-    if abs(float(inside) - edge) < float(q) / 10:
-        inside -= sign * q
-    return _written(past), (_written(inside) if allowed else ref)
 
 
 @pytest.mark.parametrize("side", ["above", "below"])
@@ -167,7 +145,8 @@ def edge_values(ref: float, allowed: float, sign: int) -> tuple[float, float]:
 def test_bound_bites_just_past_and_not_just_inside(kind, bound, side):
     a, d, allowed = _place(kind, bound)
     assert float(liberty.fmt(d.ref)) == d.ref, f"{d.place}: {d.ref} is not as the writer prints it"
-    past, inside = edge_values(d.ref, allowed, 1 if side == "above" else -1)
+    edge = d.ref + (allowed if side == "above" else -allowed)
+    past, inside = (_written(x) for x in edge_values(d.ref, edge, sig_step(edge, liberty.SIG)))
     if allowed:
         # just: the failing value at most 20 % of the bound beyond it, the passing one a real
         # deviation within 20 % of it
