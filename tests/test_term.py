@@ -9,12 +9,14 @@ which covers every slice; beside the kit pad: tests/test_padstack.py.)
 from __future__ import annotations
 
 import re
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from conftest import record_damage
+from edges import edge_values, sig_step
 
 from flintmux.layout.build import BUILD, build_cell
 from flintmux.layout.library import get
@@ -212,13 +214,49 @@ def test_resistance_falls_with_every_code(fresh):
     assert not bad, bad
 
 
-def test_table_check_can_fail(fresh):
-    s = sheet()
-    s["typ"][5] *= 1.01                       # one value 1 % off
-    assert any("typ code 5" in b for b in termsheet.compare(fresh_table(fresh), s))
+def test_monotonic_check_can_fail(fresh):
     t = fresh_table(fresh)["typ"]
     t[7], t[8] = t[8], t[7]                   # two codes out of order
     assert T.monotonic_problems(t, "typ")
+
+
+SIDES = {"above": 1, "below": -1}
+
+
+def _edge_problems(fresh: dict[str, list[float]], key: str, sign: int, step, fmt: str, judge) -> list[str]:
+    """Each code of row `key` moved, as a file prints it (`fmt`, printing step `step(x)`), just
+    past termreport.TOLERANCE of the fresh value (must be named, alone) and just inside it (must
+    pass); every other value the fresh one as printed. What went otherwise, one line each."""
+    base = {k: [float(format(x, fmt)) for x in v] for k, v in fresh.items()}
+    wrong = []
+    for code, a in enumerate(fresh[key]):
+        allowed = termreport.TOLERANCE * abs(a)
+        edge = a + sign * allowed
+        for value, must_fail in zip(edge_values(a, edge, step(edge)), (True, False)):
+            assert Decimal(format(value, fmt)) == value, (value, fmt)
+            written = float(format(value, fmt))
+            dev = abs(written - a) / allowed
+            if not (1 < dev <= 1.2 if must_fail else 0.8 <= dev < 1):
+                wrong.append(f"{key} code {code}: {written} is {dev:.3f} x the tolerance from {a}")
+            b = {k: list(v) for k, v in base.items()}
+            b[key][code] = written
+            found = judge(b)
+            if [x.split(":")[0] for x in found] != ([f"{key} code {code}"] if must_fail else []):
+                wrong.append(f"{key} code {code} {a:.6g} -> {written}: {found or 'passed'}; must "
+                             f"{'be named alone' if must_fail else 'pass'}")
+    return wrong
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("key", termsheet.KEYS)
+def test_table_check_bites_just_past_its_tolerance(fresh, key, side):
+    """Issue 26: every value of each row of the datasheet's table one printed step (0.01 ohm)
+    past the tolerance of the fresh measurement is named; just inside, passes."""
+    t = fresh_table(fresh)
+    q = Decimal(1).scaleb(-termsheet.DECIMALS)
+    wrong = _edge_problems(t, key, SIDES[side], lambda x: q, f".{termsheet.DECIMALS}f",
+                           lambda sheet_: termsheet.compare(t, sheet_))
+    assert not wrong, "\n".join(wrong)
 
 
 def test_missing_unit_departs_from_the_datasheet():
@@ -271,10 +309,18 @@ def test_calibration_check_can_fail(fresh):
 
 def test_committed_report_is_current_for_typ(fresh):
     """reports/term.toml (the datasheet's source) holds today's typ measurement."""
-    m = termreport.committed()["conditions"][T.TYP.name]
-    for key in ("pd", "pu", "both", "z4g"):
-        for a, b in zip(fresh[T.TYP][key], m[key]):
-            assert abs(a - b) <= termreport.TOLERANCE * a, (key, a, b)
+    bad = termreport.stale(fresh[T.TYP], termreport.committed()["conditions"][T.TYP.name])
+    assert not bad, f"reports/term.toml typ vs a fresh measurement: {bad[:5]}; run {termreport.COMMAND}"
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("key", termreport.STATED)
+def test_report_check_bites_just_past_its_tolerance(fresh, key, side):
+    """Issue 26: every value of the report's typ figures (printed to 6 significant digits) one
+    printed step past the tolerance of the fresh measurement is named; just inside, passes."""
+    m = {k: fresh[T.TYP][k] for k in termreport.STATED}
+    wrong = _edge_problems(m, key, SIDES[side], lambda x: sig_step(x, 6), ".6g", lambda rep: termreport.stale(m, rep))
+    assert not wrong, "\n".join(wrong)
 
 
 # ----------------------------------------------------------------- Verilog behaviour

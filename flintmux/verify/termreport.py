@@ -42,6 +42,7 @@ COMMAND = "python -m flintmux.verify.termreport --commit"
 # the datasheet's tables against a fresh measurement: the bench is deterministic, so the
 # tolerance covers the tables' 4-digit rounding and nothing else
 TOLERANCE = 0.002
+STATED = ("pd", "pu", "both", "z4g")    # a condition's figures the datasheet states (and stale() checks)
 
 
 def extract_rc(cell: str, gds: Path, outdir: Path) -> Path:
@@ -170,6 +171,21 @@ def committed(path: Path = MEASURED) -> dict:
     if not path.is_file():
         raise FlowError(f"{path} missing; run {COMMAND}")
     return tomllib.loads(path.read_text())
+
+
+def stale(fresh: dict[str, list[float]], report: dict[str, list[float]], tolerance: float = TOLERANCE) -> list[str]:
+    """Where a committed condition of the report (`report`, e.g. committed()["conditions"]["typ"])
+    departs from a fresh measurement of it by more than `tolerance` of the measured value, per
+    figure the datasheet states (STATED) and code; one line each."""
+    bad = []
+    for key in STATED:
+        if len(report.get(key, [])) != len(fresh[key]):
+            bad.append(f"{key}: the report has {len(report.get(key, []))} codes, the measurement {len(fresh[key])}")
+            continue
+        for code, (a, b) in enumerate(zip(fresh[key], report[key])):
+            if abs(a - b) > tolerance * abs(a):
+                bad.append(f"{key} code {code}: measured {a:.6g} ohm, report {b:.6g} ohm")
+    return bad
 
 
 def recalibrate(path: Path = MEASURED) -> str:

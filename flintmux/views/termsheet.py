@@ -14,6 +14,7 @@ HEAD = "## Resistance per trim code"
 COLUMNS = ["code", "line typ ohm", "line min ohm", "line max ohm", "pull-down typ ohm", "pull-up typ ohm",
            "abs(Z) 4 GHz typ ohm"]
 KEYS = ["typ", "low", "high", "pd", "pu", "z4g"]
+DECIMALS = 2            # ohm: the per-code table's printed decimals
 
 
 def switch_spread(path: Path | None = None) -> tuple[tuple[float, float], float, float] | None:
@@ -57,7 +58,7 @@ def section(path: Path | None = None) -> list[str]:
          "",
          "| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for code in T.CODES:
-        L.append(f"| {code} | " + " | ".join(f"{m[key][code]:.2f}" for key in KEYS) + " |")
+        L.append(f"| {code} | " + " | ".join(f"{m[key][code]:.{DECIMALS}f}" for key in KEYS) + " |")
     L += ["",
           "| figure | value |", "|---|---|",
           f"| range at typ (code 0 .. {T.CODES[-1]}) | {typ[0]:.2f} .. {typ[-1]:.2f} ohm |",
@@ -110,6 +111,8 @@ def table_rows(datasheet: Path) -> dict[str, list[float]]:
 
 
 def compare(fresh: dict[str, list[float]], sheet: dict[str, list[float]], tolerance: float = TOLERANCE) -> list[str]:
+    """Where the datasheet's table departs from a fresh measurement by more than `tolerance` of
+    the measured value (or has another number of codes), one line each."""
     bad = []
     for key in KEYS:
         if len(sheet.get(key, [])) != len(fresh[key]):
