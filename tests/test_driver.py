@@ -19,6 +19,7 @@ from flintmux.verify.damage import remove_via
 from flintmux.verify.slices import slice_lvs
 
 from conftest import record_damage
+from edges import edge_values, sig_step
 
 CELL = DB.CELL
 OUT = BUILD / "driver_test"
@@ -37,14 +38,68 @@ def test_impedance_table(fresh):
 
 def test_impedance_table_committed(fresh):
     """reports/driver_impedance.toml (the datasheet's table) equals a fresh measurement
-    (1 %: the file's 4-digit rounding; the bench is deterministic)."""
-    old = DB.committed()
-    assert set(old) == set(CORNERS), f"{DB.MEASURED}: corners {sorted(old)}; run {DB.COMMAND}"
-    for c in CORNERS:
-        for w in fresh[c]:
-            for k, (a, b) in enumerate(zip(fresh[c][w], old[c][w])):
-                assert abs(a - b) <= 0.01 * max(a, b), \
-                    f"{c} {w} {k + 1} legs: measured {a:.4g}, committed {b:.4g}; run {DB.COMMAND}"
+    (within DB.COMMITTED_TOL: the file's 4-digit rounding; the bench is deterministic)."""
+    bad = DB.stale(fresh, DB.committed())
+    assert not bad, f"{DB.MEASURED} vs a fresh measurement: {'; '.join(bad[:5])}; run {DB.COMMAND}"
+
+
+# ----------------------------------------------------------------- the gates at their limits (issue 26)
+SIDES = {"above": 1, "below": -1}
+SIG = 4                # the committed table's significant digits (DB.toml_text)
+
+
+def _just(value: float, ref: float, edge: float, must_fail: bool) -> str | None:
+    """None if `value` is just past (within 20 % of the allowed deviation beyond it) or just
+    inside `edge` (the limit of ref), as asked; else what it is."""
+    dev = abs(value - ref) / abs(edge - ref)
+    return None if (1 < dev <= 1.2 if must_fail else 0.8 <= dev < 1) else f"{value} is {dev:.3f} x the limit"
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("way", DB.OPERATING)
+def test_window_bites_just_past_its_tolerance(fresh, way, side):
+    """'One code per corner within R_TOL of R_TARGET': at each corner the code the fresh table
+    picks, taken alone (so no other code can stand in), its `way` resistance set one printed step
+    (4 significant digits) past R_TARGET (1 +- R_TOL): the corner is named; one step inside: passes."""
+    edge = DB.R_TARGET * (1 + SIDES[side] * DB.R_TOL)
+    wrong = []
+    for c, t in fresh.items():
+        k = DB.best_code(t)
+        assert k, f"{c}: the fresh table has no code within {DB.R_TOL:.0%} (test_impedance_table says more)"
+        for value, must_fail in zip(edge_values(DB.R_TARGET, edge, sig_step(edge, SIG)), (True, False)):
+            one = {w: [t[w][k - 1]] for w in DB.OPERATING}
+            one[way] = [float(value)]
+            bad = DB.problems({c: one})
+            named = [b for b in bad if b.startswith(f"{c}: no code puts both directions within")]
+            if (named != bad or len(named) != int(must_fail)) or _just(float(value), DB.R_TARGET, edge, must_fail):
+                wrong.append(f"{c} {k} legs, {way} {t[way][k - 1]:.4g} -> {value} ohm: {bad or 'passed'}; must "
+                             f"{'fail' if must_fail else 'pass'} {_just(float(value), DB.R_TARGET, edge, must_fail) or ''}")
+    assert not wrong, "\n".join(wrong)
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_committed_check_bites_just_past_its_tolerance(fresh, side):
+    """'Committed table = fresh within COMMITTED_TOL' (of the larger value): every value of every
+    table (each corner, direction, code; the operating-point tables and levels too), the others
+    the fresh ones printed as the file prints them, set one printed step past the limit: named
+    alone; one step inside: passes."""
+    tol = DB.COMMITTED_TOL
+    base = {c: {w: [float(f"{x:.{SIG}g}") for x in v] for w, v in t.items()} for c, t in fresh.items()}
+    wrong = []
+    for c, t in fresh.items():
+        for w, vals in t.items():
+            for k, a in enumerate(vals):
+                edge = a / (1 - tol) if SIDES[side] > 0 else a * (1 - tol)
+                for value, must_fail in zip(edge_values(a, edge, sig_step(edge, SIG)), (True, False)):
+                    old = {c_: {w_: list(v) for w_, v in t_.items()} for c_, t_ in base.items()}
+                    old[c][w][k] = float(f"{value:.{SIG}g}")
+                    bad = DB.stale(fresh, old)
+                    want = [f"{c} {w} {k + 1} legs"] if must_fail else []
+                    if [b.split(":")[0] for b in bad] != want or _just(old[c][w][k], a, edge, must_fail):
+                        wrong.append(f"{c} {w} {k + 1} legs {a:.6g} -> {old[c][w][k]}: {bad or 'passed'}; must "
+                                     f"{'be named alone' if must_fail else 'pass'} "
+                                     f"{_just(old[c][w][k], a, edge, must_fail) or ''}")
+    assert not wrong, "\n".join(wrong[:20])
 
 
 @pytest.fixture(scope="module")

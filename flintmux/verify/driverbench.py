@@ -54,6 +54,9 @@ R_TARGET = 50.0            # ohm: the line's characteristic impedance
 # so a 20 % window always holds a code for k >= 5 and the sizing puts the corners there
 R_TOL = 0.10
 RSHUNT = 1e12
+# the committed table against a fresh measurement (tests/test_driver.py): the bench is
+# deterministic, so this covers the file's 4-digit rounding
+COMMITTED_TOL = 0.01
 MEASURED = ROOT / "reports" / "driver_impedance.toml"
 COMMAND = "python -m flintmux.verify.driverbench --commit"
 
@@ -157,6 +160,22 @@ def best_code(t: dict[str, list[float]]) -> int | None:
     errs = [(max(abs(t[w][k] / R_TARGET - 1) for w in OPERATING), k + 1) for k in range(len(t["up"]))]
     e, k = min(errs)
     return k if e <= R_TOL else None
+
+
+def stale(fresh: dict[str, dict[str, list[float]]], old: dict[str, dict[str, list[float]]],
+          tolerance: float = COMMITTED_TOL) -> list[str]:
+    """Where a committed set of tables (`old`, committed()) departs from a fresh one by more than
+    `tolerance` of the larger of the two values, or lacks a corner, a table or a code; one line each."""
+    bad = [f"corners: committed {sorted(old)}, measured {sorted(fresh)}"] if set(old) != set(fresh) else []
+    for c in fresh:
+        for w in fresh[c] if c in old else ():
+            if len(old[c].get(w, [])) != len(fresh[c][w]):
+                bad.append(f"{c} {w}: committed {len(old[c].get(w, []))} codes, measured {len(fresh[c][w])}")
+                continue
+            for k, (a, b) in enumerate(zip(fresh[c][w], old[c][w])):
+                if abs(a - b) > tolerance * max(abs(a), abs(b)):
+                    bad.append(f"{c} {w} {k + 1} legs: measured {a:.4g}, committed {b:.4g}")
+    return bad
 
 
 def measure(spec, workdir: Path = WORK) -> dict[str, dict[str, list[float]]]:
