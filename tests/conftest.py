@@ -77,6 +77,23 @@ def drc(gds):
     return res
 
 
+@pytest.fixture(scope="session")
+def spacing_drc(gds):
+    """One kit DRC run over two damaged copies of every cell (flintmux.verify.damage.spacing_cut):
+    <cell>_dmg with a Metal1 gap closed one grid step below M1.b, <cell>_atrule with the same gap
+    closed to exactly M1.b (tests/test_damage.py, tests/test_harness_can_fail.py)."""
+    from flintmux.layout.tech import GRID
+    from flintmux.verify.damage import spacing_cut
+    from flintmux.verify.kit import run_drc
+    dmg = BUILD / "damage" / "matrix" / "spacing"
+    bad = {}
+    for n in sorted(CELLS):
+        for tag, short_by in (("dmg", GRID), ("atrule", 0.0)):
+            bad[f"{n}_{tag}"] = dmg / f"{n}_{tag}.gds"
+            spacing_cut(gds[n], n, bad[f"{n}_{tag}"], short_by=short_by)
+    return run_drc(bad, run_dir=dmg / "drc")
+
+
 def pytest_terminal_summary(terminalreporter):
     if DAMAGE:
         kinds = sorted({d for _, d in DAMAGE})

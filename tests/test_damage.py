@@ -1,7 +1,8 @@
 """CI proves its own checks (statement of work; issue 8): damaged copies of
 EVERY cell, made in build/damage/, each caught by the check meant for it.
 
-  spacing  a Metal1 gap closed below M1.b          -> kit DRC (one batched run)
+  spacing  a Metal1 gap closed one grid step below M1.b -> kit DRC (one batched run);
+           the same gap at exactly M1.b must pass it
   contact  the only Cont of a gate removed          -> kit LVS
   swap     two inputs' labels traded                -> extracted sim vs Verilog
 (LEF pin moved: tests/test_lef.py; Liberty delay halved: tests/test_liberty.py;
@@ -17,34 +18,36 @@ import pytest
 
 from conftest import record_damage
 from flintmux.layout.build import BUILD
-from flintmux.verify.damage import remove_via, spacing_cut, swap_labels
+from flintmux.verify.damage import remove_via, swap_labels
 from flintmux.errors import FlowError
 from flintmux.verify import biasdc
 from flintmux.verify.funcsim import functional_check
 from test_cells import held
 from flintmux.layout.library import CELLS
-from flintmux.verify.kit import extract, run_drc, run_lvs
+from flintmux.verify.kit import extract, run_lvs
 
 NAMES = sorted(CELLS)
 DMG = BUILD / "damage" / "matrix"
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def spacing_drc(gds):
-    bad = {}
-    for n in NAMES:
-        out = DMG / "spacing" / f"{n}.gds"
-        spacing_cut(gds[n], n, out)
-        bad[f"{n}_dmg"] = out
-    return run_drc(bad, run_dir=DMG / "spacing" / "drc")
+def _m1b(spacing_drc, block: str) -> int:
+    return sum(k for key, k in spacing_drc.by_block.items() if key == f"{block}:M1.b")
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_spacing_cut_caught_by_drc(name, spacing_drc):
-    hits = sum(k for key, k in spacing_drc.by_block.items() if key.startswith(f"{name}_dmg:M1.b"))
+    """A Metal1 gap closed one manufacturing grid step below M1.b (conftest's spacing_drc)."""
+    hits = _m1b(spacing_drc, f"{name}_dmg")
     record_damage(name, "spacing", "DRC M1.b" if hits else "MISSED")
-    assert hits, f"DRC missed the Metal1 spacing cut in {name}: {spacing_drc.by_block}"
+    assert hits, f"DRC missed the Metal1 gap one grid step below M1.b in {name}: {spacing_drc.by_block}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_spacing_at_the_rule_passes_drc(name, spacing_drc):
+    """The same gap closed to exactly M1.b (one grid step less): not flagged M1.b."""
+    assert not _m1b(spacing_drc, f"{name}_atrule"), \
+        f"DRC flagged M1.b in {name} with a Metal1 gap at exactly M1.b: {spacing_drc.by_block}"
 
 
 @pytest.mark.parametrize("name", NAMES)

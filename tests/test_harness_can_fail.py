@@ -4,19 +4,20 @@ from __future__ import annotations
 import shutil
 
 from flintmux.layout.build import BUILD
-from flintmux.verify.damage import change_gate_net, spacing_cut
+from flintmux.verify.damage import change_gate_net
 from flintmux.layout.library import get
-from flintmux.verify.kit import run_drc, run_lvs
+from flintmux.verify.kit import run_lvs
 
 PILOT = "flintmux_tinv_1"
 DMG = BUILD / "damage"
 
 
-def test_spacing_cut_fails_drc(gds):
-    bad = DMG / f"{PILOT}_spacing.gds"
-    spacing_cut(gds[PILOT], PILOT, bad)
-    res = run_drc({PILOT: bad}, run_dir=DMG / "drc")
-    assert res.by_rule.get("M1.b", 0) > 0, f"DRC missed the Metal1 spacing cut: {res.by_rule}"
+def test_spacing_cut_fails_drc(spacing_drc):
+    """The pilot's Metal1 gap one grid step below M1.b is flagged, the same gap at M1.b is not
+    (its copies in the batched damaged-copy DRC run, conftest's spacing_drc)."""
+    got = {k: n for k, n in spacing_drc.by_block.items() if k.startswith(PILOT + "_")}
+    assert got.get(f"{PILOT}_dmg:M1.b", 0) > 0, f"DRC missed the Metal1 gap one grid step below M1.b: {got}"
+    assert f"{PILOT}_atrule:M1.b" not in got, f"DRC flagged the Metal1 gap at exactly M1.b: {got}"
 
 
 def test_gate_net_changed_fails_lvs(gds):

@@ -10,33 +10,57 @@ from flintmux.layout.tech import GRID, LAYERS, RULES
 
 
 def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: str = "M1.b",
-                short_by: float = 0.04) -> tuple[float, float]:
-    """Close the narrowest gap between two <layer> shapes to (rule - short_by) um.
+                short_by: float = GRID) -> tuple[float, float]:
+    """Close a gap between two <layer> shapes to (rule - short_by) um: by default one
+    manufacturing grid step (GRID) below the rule, a copy DRC must flag; short_by=0 leaves it
+    exactly at the rule, a copy DRC must not flag.
 
-    Returns the (x, y) of the damage. A box grows one shape into the gap, so the
-    copy differs from the cell only by that gap.
+    The gap: the narrowest one wider than the rule (by a grid step at least, up to 3 x the rule)
+    where two edges face each other over at least the layer's minimum width, and a box grown
+    from one shape into it down to one grid step below the rule comes near no other shape. So
+    the copies at the rule and below it close the same gap and differ by that one grid step.
+    Returns the (x, y) of the damage.
     """
     ly = db.Layout()
     ly.read(str(gds))
     c = ly.cell(cell)
     li = ly.layer(*LAYERS[layer])
     reg = db.Region(c.begin_shapes_rec(li)).merged()
-    space = RULES[rule]
+    space = round(RULES[rule] / ly.dbu)
     grid = round(GRID / ly.dbu)
-    pairs = [p for p in reg.space_check(round((space + 0.02) / ly.dbu)).each()
-             if min(p.first.length(), p.second.length()) >= RULES[layer.replace("Metal", "M") + ".a"] / ly.dbu]
-    if not pairs:
-        raise ValueError(f"{cell}: no {layer} gap near {rule}={space} to cut")
-    pair = min(pairs, key=lambda p: (p.distance(), -p.polygon(0).bbox().area()))
-    gap = pair.polygon(0).bbox()
-    keep = round((space - short_by) / ly.dbu)
+    keep = round((RULES[rule] - short_by) / ly.dbu)
+    if keep > space or keep % grid:
+        raise ValueError(f"{cell}: a gap of {rule} - {short_by} um is wider than {rule} or off the {GRID} um grid")
+    run = RULES[layer.replace("Metal", "M") + ".a"] / ly.dbu
 
-    def g(v):  # onto the manufacturing grid
-        return int(round(v / grid)) * grid
-    if gap.width() <= gap.height():       # gap runs along y: shapes left and right
-        box = db.Box(g(gap.left), g(gap.bottom), g(gap.right - keep), g(gap.top))
-    else:
-        box = db.Box(g(gap.left), g(gap.bottom), g(gap.right), g(gap.top - keep))
+    def grown(p: db.EdgePair, keep: int) -> db.Box:
+        """The box that leaves the gap of edge pair p `keep` wide."""
+        gap = p.bbox()
+        if p.first.dx() == 0:               # vertical edges: shapes left and right
+            return db.Box(gap.left, gap.bottom, gap.right - keep, gap.top)
+        return db.Box(gap.left, gap.bottom, gap.right, gap.top - keep)
+
+    def alone(p: db.EdgePair) -> bool:
+        """Closed to one grid step below the rule, the box touches and nears no shape but the
+        two of the gap (without the facing shape the copy has no gap below the rule), and
+        nears the facing shape nowhere but across the gap."""
+        gap, box = p.bbox(), grown(p, space - grid)
+        far = next(e for e in (p.first, p.second) if (e.x1 == gap.right if e.dx() == 0 else e.y1 == gap.top))
+        others = reg - reg.interacting(db.Edges([far]))
+        after = (others + db.Region(box)).merged()
+        return (after.count() == others.count() and after.space_check(space).is_empty()
+                and all(v.distance() == space - grid for v in (reg + db.Region(box)).merged().space_check(space).each()))
+
+    pairs = sorted((p for p in reg.space_check(3 * space, False, db.Metrics.Projection).each()
+                    if p.distance() >= space + grid and min(p.first.length(), p.second.length()) >= run
+                    and (p.first.dx() == p.second.dx() == 0 or p.first.dy() == p.second.dy() == 0)
+                    and not any(v % grid for v in (p.bbox().left, p.bbox().right, p.bbox().bottom, p.bbox().top))),
+                   key=lambda p: (p.distance(), -p.bbox().area()))
+    pair = next((p for p in pairs if alone(p)), None)
+    if pair is None:
+        raise ValueError(f"{cell}: no {layer} gap between {RULES[rule]} + {GRID} and {3 * RULES[rule]:g} um "
+                         f"({rule}) to close alone")
+    box = grown(pair, keep)
     c.shapes(li).insert(box)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
