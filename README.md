@@ -136,6 +136,10 @@ records its cell's generator and why.
 - DRC: kit `run_drc.py --no_density --mp=N`, one run over a GDS holding every cell
   as three abutted copies between kit `sg13g2_inv_1` cells plus an X-mirrored row
   sharing the VDD rail. Zero violations required, counted from the report database.
+  Shown to bite at the rule (`tests/test_damage.py`, one batched run of damaged copies):
+  each cell's copy with a Metal1 gap closed one manufacturing grid step (the kit's grid, from
+  c4m's technology) below M1.b (`layout/tech.py` RULES) is flagged M1.b, and its copy with the
+  same gap at exactly M1.b is not.
 - LVS: the kit's KLayout deck, against the hand CDL (never one derived from layout);
   the verdict is parsed from a fresh run directory each time.
 - Extraction: Magic (`extract all`, `ext2spice cthresh 0`), because it is fast
@@ -268,9 +272,12 @@ device 10 fingers, resistance set by width alone (no rppd), sized by `python -m 
 (reports/driver_sizing.md) so that all eight legs reach 50 ohm at the slow corner. `python -m
 flintmux.verify.driverbench --commit` measures the impedance tables on the extracted netlist
 (reports/driver_impedance.toml, quoted by the datasheet); `tests/test_driver.py` requires each
-table to fall strictly with the number of legs and one code per corner within 10 % of 50 ohm,
-and plants the fault "one leg's only EN gate contact removed" on the GDS (caught by the
-impedance table, where that leg's pull-down step goes missing, and by LVS). `python -m
+table to fall strictly with the number of legs and one code per corner within `R_TOL` of
+`R_TARGET` (10 % of 50 ohm), and the committed table to equal a fresh one within `COMMITTED_TOL`
+of the larger value; each limit is shown to fail one printed step (4 significant digits) past
+it and to pass one step inside, above and below, on the fresh measurement. It also plants the
+fault "one leg's only EN gate contact removed" on the GDS (caught by the impedance table, where
+that leg's pull-down step goes missing, and by LVS). `python -m
 bench.driver_eye` runs the PRBS7 eye at the pad (extracted flintmux_sermux_2 -> driver ->
 kit sg13g2_IOPadAnalog + bond pad + 50 ohm) against the kit's IOPadOut16mA/30mA into the same
 load (reports/driver.md). The pad stack (`block/padstack.py`) carries the driver slice too.
@@ -293,7 +300,10 @@ each with its W, L and m and matches the hand CDL, whose stated values follow th
 45 conditions (cornerRES.lib res_typ / res_bcs / res_wcs x mos_tt / ss / ff / sf / fs x -40 / 25 /
 125 C): `python -m flintmux.verify.termreport --commit` writes `reports/term.toml`, whose tables the
 datasheet states; `tests/test_term.py` re-measures typ and the conditions that set the table's
-minimum and maximum and fails beyond 0.2 % or on any code that does not lower the resistance.
+minimum and maximum and fails on a table value (or a typ figure of the report) further than
+`termreport.TOLERANCE` (stated in the datasheet) from it, or on any code that does not lower the
+resistance; every row and code is shown to fail one printed step past that tolerance and to
+pass one step inside, above and below.
 Calibration (phase 2, `flintmux/verify/termcal.py`): each half against an external 100 ohm to the
 opposite rail on a replica slice, a comparator against a matched divider half a step above target,
 a 4-step successive approximation; replayed on the measured replica voltages at every condition
