@@ -78,7 +78,8 @@ def test_gate_edge_files_get_the_readme_verdicts():
         bad = [d for d in diffs if not d.ok]
         named = ", ".join(f"{d.place.rsplit('/', 1)[-1]} {d.ref} -> {d.new} ({d.err:.2f} x allowed)" for d in bad)
         if any(table not in d.place for d in bad):
-            wrong.append(f"x{factor}: a value outside A -> Y cell_rise failed: {named}")
+            wrong.append(f"x{factor}: a value outside A -> Y cell_rise failed (the committed file no longer "
+                         f"matches the one the fixture was scaled from?): {named}")
         elif bool(bad) == verdicts[factor]:
             wrong.append(f"x{factor}: {'failed' if bad else 'passed'} ({named or 'every value within'}); "
                          f"README: must {'pass' if verdicts[factor] else 'fail'}")
