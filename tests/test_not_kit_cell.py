@@ -8,10 +8,12 @@ import sys
 import klayout.db as db
 import pytest
 
-from flintmux.layout.build import BUILD
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.layout.library import CELLS
 from flintmux.layout.tech import LAYERS, kit_file
 from flintmux.layout.template import ROOT, load as load_template
 from flintmux.tools import run
+from flintmux.verify import xor
 from flintmux.verify.xor import check, kit_cells, load_library, print_report
 
 DMG = BUILD / "damage" / "xor"
@@ -29,6 +31,27 @@ def test_no_cell_equals_a_kit_cell(gds):
     print_report(rep)
     assert set(rep.closest) == set(gds)
     assert rep.ok, "flintmux cell(s) equal or near kit cells:\n" + "\n".join(m.line() for m in rep.equal + rep.near)
+    # the committed figures (reports/xor.md, quoted by the README) are today's
+    want, have = xor.markdown(rep), xor.REPORT.read_text()
+    stale = [ln for ln in want.splitlines() if ln not in have.splitlines()]
+    assert want == have, (f"{xor.REPORT} differs from the XOR computed now (rewrite it: python -m "
+                          "flintmux.verify.xor --write); today's lines it lacks:\n" + "\n".join(stale))
+
+
+def test_a_moved_shape_changes_the_committed_xor_figures():
+    """The comparison with reports/xor.md can fail: flintmux_tinv_1 with one Metal1 shape of its
+    own moved by 20 nm (a copy, built in memory) no longer matches its committed row."""
+    name = "flintmux_tinv_1"
+    have = xor.REPORT.read_text().splitlines()
+    geo = load_library(build_cell(CELLS[name]), "flintmux", [name])[name]
+    assert xor.row(check({name: geo}).closest[name]) in have
+    m1 = geo.regions["Metal1"]
+    poly = next(iter(m1.each()))
+    moved = m1.dup()
+    moved -= db.Region(poly)
+    moved += db.Region(poly.moved(20, 0))
+    geo = xor.Geo(geo.lib, geo.name, dict(geo.regions, Metal1=moved.merged()))
+    assert xor.row(check({name: geo}).closest[name]) not in have
 
 
 def _fake(kit_gds_key: str, kit_cell: str, name: str, trans: db.Trans = db.Trans(),

@@ -8,8 +8,9 @@ when the XOR area is 0 on all three layers for some orientation and alignment;
 any equal pair fails the check. So does a NEAR copy: a cell whose XOR against some
 kit cell is below NEAR_FRACTION of its own area on the three layers (a kit cell
 plus a sliver is not our own layout). The closest pair and its XOR area are printed.
-Our own cells sit at 0.55-0.71 of their area from the closest kit cell (Dec 2026),
-a kit cell with a 0.01 x 0.44 um sliver at ~0.0004.
+``--write`` writes every row cell's closest kit cell and its fraction to reports/xor.md
+(the figures the README quotes); tests/test_not_kit_cell.py requires that file to equal
+the XOR it computes, so a layout change that moves a figure fails until it is rewritten.
 
 What "equal" needs, and why the search is still exact while fast:
 
@@ -40,11 +41,12 @@ import klayout.db as db
 
 from flintmux.errors import FlowError
 from flintmux.layout.tech import LAYERS, kit_file
-from flintmux.layout.template import load as load_template
+from flintmux.layout.template import ROOT, load as load_template
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+REPORT = ROOT / "reports" / "xor.md"      # every row cell's closest kit cell (--write)
 # a cell closer than this fraction of its own (Activ + GatPoly + Metal1) area to a kit cell
-# is a near copy; own drawings measure 0.55 or more
+# is a near copy (what our own drawings measure: reports/xor.md)
 NEAR_FRACTION = 0.25
 DBU = 0.001
 # (rotation in quarter turns, mirror about x before rotating)
@@ -237,11 +239,40 @@ def print_report(rep: Report, out=sys.stdout) -> None:
               "a kit cell on Activ, GatPoly and Metal1", file=out)
 
 
+def row(m: Match) -> str:
+    """One cell's line of reports/xor.md."""
+    per = " | ".join(f"{m.xor[l] * DBU * DBU:.4f}" for l in XOR_LAYERS)
+    return (f"| {m.ours} | {m.kit} | {m.orient} | {m.align} | {m.um2():.4f} | {m.fraction:.4f} | {per} |")
+
+
+def markdown(rep: Report) -> str:
+    """reports/xor.md: deterministic (no times), so a test can compare it with a fresh run."""
+    ms = sorted(rep.closest.values(), key=lambda m: m.ours)
+    lo, hi = min(ms, key=lambda m: m.fraction), max(ms, key=lambda m: m.fraction)
+    L = ["# Not a kit cell: the closest kit cell of each flintmux row cell", "",
+         "Written by `python -m flintmux.verify.xor --write` (method in the module's docstring): XOR of",
+         f"{', '.join(XOR_LAYERS)} against every cell of sg13g2_stdcell and sg13g2_io, 8 orientations,",
+         "origin and bounding-box alignment. Fraction = XOR area / the cell's own area on those layers;",
+         f"below {NEAR_FRACTION:g} a cell is a near copy and fails. tests/test_not_kit_cell.py computes the",
+         "same XOR in `make check` and fails while this file differs from it.", "",
+         "| cell | closest kit cell | orientation | aligned | XOR um2 | fraction | "
+         + " | ".join(f"{l} um2" for l in XOR_LAYERS) + " |",
+         "|---" * (6 + len(XOR_LAYERS)) + "|"]
+    L += [row(m) for m in ms]
+    L += ["", f"- ours: {lo.fraction:.4f} .. {hi.fraction:.4f} of their own area "
+              f"(closest {lo.ours} ~ {lo.kit}; farthest {hi.ours} ~ {hi.kit}); near copy below {NEAR_FRACTION:g}", ""]
+    return "\n".join(L)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flintmux.verify.xor", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     ap.add_argument("--gds", type=Path, help="compare every cell of this GDS instead of the built cells")
+    ap.add_argument("--write", action="store_true", help=f"write {REPORT.relative_to(ROOT)} (every row cell)")
     a = ap.parse_args(argv)
+    if a.write and (a.cells or a.gds):
+        print("flintmux: error: --write covers every row cell: give no cells and no --gds", file=sys.stderr)
+        return 2
     try:
         ours = load_library(a.gds, "given", a.cells or None) if a.gds else our_cells(a.cells)
         rep = check(ours)
@@ -249,6 +280,9 @@ def main(argv=None) -> int:
         print(f"flintmux: error: {exc}", file=sys.stderr)
         return 2
     print_report(rep)
+    if a.write:
+        REPORT.write_text(markdown(rep))
+        print(f"[xor]   wrote {REPORT}")
     return 0 if rep.ok else 1
 
 
