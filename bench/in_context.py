@@ -24,6 +24,7 @@ import argparse
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -124,9 +125,9 @@ def ramp_deck(subjects, short: str, kit_file: Path, slews: dict) -> tuple[str, l
 LIBERTY_ROOT = ROOT      # where our cells/<cell>/<cell>_<corner>.lib are read (--liberty-root)
 
 
-def liberty_for(subj, corner: str) -> Path:
+def liberty_for(subj, corner: str, root: Path | None = None) -> Path:
     if subj.kind == "ours":
-        return LIBERTY_ROOT / "cells" / subj.cell / f"{subj.cell}_{corner}.lib"
+        return (root or LIBERTY_ROOT) / "cells" / subj.cell / f"{subj.cell}_{corner}.lib"
     return KIT_REF / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
@@ -151,9 +152,78 @@ def run(corners, workdir: Path = BUILD_BENCH / "in_context") -> list[dict]:
             sim = vals[f"dl_{tag}_{k}"] * 1e9
             tab = libread.delay(lib, s.cell, o, pin, table, slew, load, timing_type="combinational")
             ramp = vals[f"rl_{tag}_{k}"] * 1e9
-            out.append(dict(corner=short, cell=s.cell, kind=s.kind, driver=d, table=table, slew=slew,
-                            load=load, sim=sim, ramp=ramp, lib=tab, err=(tab - sim) / sim))
+            out.append(dict(corner=short, cell=s.cell, kind=s.kind, driver=d, arc=table, slew=slew,
+                            load=load, sim=sim, ramp=ramp, lib=tab, err=(tab - sim) / sim,
+                            shape=ramp / sim - 1, table=tab / ramp - 1))
     return out
+
+
+REPORT = ROOT / "reports" / "liberty_in_context.md"
+COLUMNS = ("corner", "cell", "driver", "arc", "pin slew ps", "load fF", "simulated ps", "ramp ps", "Liberty ps",
+           "error %", "shape %", "table %")
+
+
+def read_report(path: Path = REPORT) -> tuple[list[dict], list[str]]:
+    """The committed report's table, in run()'s units (ns, pF, fractions), and its summary lines."""
+    rows, lines = [], path.read_text().splitlines()
+    head = "| " + " | ".join(COLUMNS) + " |"
+    if head not in lines:
+        raise ValueError(f"{path}: no table with the header {head!r}")
+    for ln in lines[lines.index(head) + 2:]:
+        if not ln.startswith("|"):
+            break
+        c = dict(zip(COLUMNS, (x.strip() for x in ln.strip("|").split("|"))))
+        rows.append(dict(corner=c["corner"], cell=c["cell"], kind="ours" if c["cell"] in OURS else "kit-sch",
+                         driver="sg13g2_" + c["driver"], arc=c["arc"], slew=float(c["pin slew ps"]) / 1e3,
+                         load=float(c["load fF"]) / 1e3, sim=float(c["simulated ps"]) / 1e3,
+                         ramp=float(c["ramp ps"]) / 1e3, lib=float(c["Liberty ps"]) / 1e3,
+                         err=float(c["error %"]) / 100, shape=float(c["shape %"]) / 100,
+                         table=float(c["table %"]) / 100))
+    return rows, [ln for ln in lines if ln.startswith("- ")]
+
+
+def stale(path: Path = REPORT, liberty_root: Path | None = None) -> list[str]:
+    """Where the committed report no longer holds without re-running its simulations: its Liberty
+    column against the Liberty committed now (read at the row's pin slew and load, as run() does),
+    each error against its own Liberty and simulated columns, and its summary lines against its
+    table. Cheap (no ngspice): tests/test_figures.py runs it in `make check`."""
+    rows, lines = read_report(path)
+    bad, libs = [], {}
+    for r in rows:
+        pin, _, out, load, _ = (OURS | KIT)[r["cell"]]
+        lp = liberty_for(SimpleNamespace(**r), SHORT[r["corner"]], liberty_root)
+        lib = libs.setdefault(lp, libread.load(lp))
+        now = libread.delay(lib, r["cell"], out, pin, r["arc"], r["slew"], load, timing_type="combinational")
+        what = f"{r['corner']} {r['cell']} behind {r['driver']} {r['arc']}"
+        if abs(now - r["lib"]) * 1e3 > 0.1 or abs(r["load"] - load) > 1e-9:
+            bad.append(f"{what}: the report's Liberty {r['lib'] * 1e3:.1f} ps at {r['load'] * 1e3:.0f} fF, "
+                       f"{lp} reads {now * 1e3:.1f} ps at {load * 1e3:.0f} fF now")
+        # the printed columns are rounded to 0.1 ps: the error they imply is that close
+        tol = 0.0005 + 0.00005 / r["sim"] * (1 + r["lib"] / r["sim"]) + 1e-9
+        if abs((r["lib"] - r["sim"]) / r["sim"] - r["err"]) > tol:
+            bad.append(f"{what}: error {r['err'] * 100:+.1f} % is not (Liberty - simulated) / simulated")
+    want = summary(rows)
+    if want != lines[:len(want)]:
+        bad.append(f"summary lines {lines[:len(want)]} do not follow from the table: {want}")
+    return bad
+
+
+def summary(res: list[dict]) -> list[str]:
+    """The report's summary lines (the README and reports/unmet.toml quote them). Reads only
+    err, shape and table, so the same lines follow from the report's own rounded columns."""
+    L = []
+    for kind in ("ours", "kit-sch"):
+        sel = [r for r in res if r["kind"] == kind]
+        if sel:
+            lo, hi = min(r["err"] for r in sel), max(r["err"] for r in sel)
+            L.append(f"- {'ours' if kind == 'ours' else 'kit'}: error {lo * 100:+.1f} % .. {hi * 100:+.1f} %")
+    x16 = [r for r in res if r["kind"] == "ours" and r["cell"].endswith("_16")]
+    if x16:
+        L.append(f"- x16 cells: worst |error| {max(abs(r['err']) for r in x16) * 100:.1f} % (goal <= 5 %)")
+        sh, tb = [r["shape"] for r in x16], [r["table"] for r in x16]
+        L.append(f"- x16 cells, split: waveform shape {min(sh) * 100:+.1f} .. {max(sh) * 100:+.1f} %, "
+                 f"table interpolation {min(tb) * 100:+.1f} .. {max(tb) * 100:+.1f} %")
+    return L
 
 
 def markdown(res: list[dict], seconds: float) -> str:
@@ -171,28 +241,14 @@ def markdown(res: list[dict], seconds: float) -> str:
          "characterization's active input driver against the ideal ramp, plus the bilinear",
          "interpolation between table points; the kit's: its characterizer against the ramp).",
          "",
-         "| corner | cell | driver | arc | pin slew ps | load fF | simulated ps | ramp ps | Liberty ps "
-         "| error % | shape % | table % |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| " + " | ".join(COLUMNS) + " |",
+         "|---" * len(COLUMNS) + "|"]
     for r in res:
-        L.append(f"| {r['corner']} | {r['cell']} | {r['driver'].replace('sg13g2_', '')} | {r['table']} | "
+        L.append(f"| {r['corner']} | {r['cell']} | {r['driver'].replace('sg13g2_', '')} | {r['arc']} | "
                  f"{r['slew'] * 1e3:.1f} | {r['load'] * 1e3:.0f} | {r['sim'] * 1e3:.1f} | {r['ramp'] * 1e3:.1f} | "
-                 f"{r['lib'] * 1e3:.1f} | {r['err'] * 100:+.1f} | {(r['ramp'] / r['sim'] - 1) * 100:+.1f} | "
-                 f"{(r['lib'] / r['ramp'] - 1) * 100:+.1f} |")
-    L.append("")
-    for kind in ("ours", "kit-sch"):
-        sel = [r for r in res if r["kind"] == kind]
-        if sel:
-            lo, hi = min(r["err"] for r in sel), max(r["err"] for r in sel)
-            L.append(f"- {'ours' if kind == 'ours' else 'kit'}: error {lo * 100:+.1f} % .. {hi * 100:+.1f} %")
-    x16 = [r for r in res if r["kind"] == "ours" and r["cell"].endswith("_16")]
-    if x16:
-        L.append(f"- x16 cells: worst |error| {max(abs(r['err']) for r in x16) * 100:.1f} % (goal <= 5 %)")
-        sh = [r["ramp"] / r["sim"] - 1 for r in x16]
-        tb = [r["lib"] / r["ramp"] - 1 for r in x16]
-        L.append(f"- x16 cells, split: waveform shape {min(sh) * 100:+.1f} .. {max(sh) * 100:+.1f} %, "
-                 f"table interpolation {min(tb) * 100:+.1f} .. {max(tb) * 100:+.1f} %")
-    L += ["",
+                 f"{r['lib'] * 1e3:.1f} | {r['err'] * 100:+.1f} | {r['shape'] * 100:+.1f} | "
+                 f"{r['table'] * 100:+.1f} |")
+    L += [""] + summary(res) + ["",
           "Reading: an ideal ramp with the same 20-80 % slew is faster than the inverter's real",
           "waveform (slower tails, and the x16 input's own Miller charge bends it: the `shape`",
           "column). Our Liberty no longer assumes that ramp: since issue 15 the characterization",
