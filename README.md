@@ -94,7 +94,8 @@ compares the LEF alone).
     tests/                   pytest; tests/cases/ our inputs, tests/fixtures/ files from elsewhere
 
 Liberty is read by our own `views/libread.py` (and `views/liberty.py` for our tables).
-`liberty-parser` 0.0.29 (PyPI) was evaluated as its parser (issue 15) and not adopted. Put
+`liberty-parser` 0.0.29 (PyPI) was evaluated as its parser (issue 15; the figures below were
+measured then, at 6527a1f, and are not re-measured) and not adopted. Put
 behind libread's interface by a 30-line adapter (a pytest plugin swapping `libread.parse`),
 it passed the 333 tests that read Liberty (test_liberty_conventions, test_sta_reading,
 test_verilog, test_datasheet, test_unmet, test_char_compare, test_views) and gave the same
@@ -169,7 +170,9 @@ and the other case files), never in a committed file:
   changes while the Liberty side keeps the ff states.
 - XOR against every kit cell (`verify/xor.py`): an equal cell fails, and so does a near copy,
   whose XOR on Activ/GatPoly/Metal1 is below 0.25 of its own area on those layers (ours sit at
-  0.55-0.71; kit mux2_1 with a 0.01 x 0.44 um sliver at 0.0004).
+  0.42 .. 0.87: each cell's closest kit cell in `reports/xor.md`, written by `python -m
+  flintmux.verify.xor --write`, which the test requires to equal the XOR it computes; kit
+  mux2_1 with a 0.01 x 0.44 um sliver at 0.0002).
 - Every external tool call goes through `flintmux/tools.py`: a per-step timeout (`TIMEOUTS`;
   `FLINTMUX_TIMEOUT=<s>` overrides them all), output in a log, and on a hang the tool's process
   group killed and one line `<cell>: <step>: <tool> did not finish within N s (killed); see <log>`.
@@ -177,6 +180,12 @@ and the other case files), never in a committed file:
   tools on PATH; another finds any subprocess call outside `tools.run`.
 - LVS failures name the first mismatching device and parameter (`W 0.64 vs 0.66 (layout vs
   schematic)`), else net or pin, read from the kit deck's `.lvsdb` cross-reference.
+- Measured figures quoted in prose (this README, the reasons in `reports/unmet.toml`) are compared
+  with their source, a committed report or measurement file, by `tests/test_figures.py` (a table
+  of phrase pattern -> source; each entry also shown to fail on a changed copy); a figure measured
+  once and not re-measured names the commit it was measured at. `reports/liberty_in_context.md`
+  is checked there against the committed Liberty (re-read at each row's pin slew and load), so a
+  re-characterized library fails until `python -m bench.in_context` has been run again.
 - No test is ever skipped or expected to fail: a missing kit, tool or cell is a failure that names it.
 
 ## The unmet list
@@ -219,8 +228,8 @@ Liberty per corner in `lib/`. The cells of this table are row cells (CoreSite), 
 | flintmux_mux2ti_1, _2, _4 | X = S ? A1 : A0, clocked-inverter style (data gate at the rail, split select gates; one diffusion strip) | generators/mux2ti.py (compact, hand-placed) |
 | flintmux_mux2tg_1, _2, _4 | X = S ? A1 : A0, transmission-gate style (TG first, two-inverter output; x2/x4 add output fingers, the x4 a two-finger first inverter) | generators/mux2tg.py (compact, hand-placed) |
 | flintmux_sermux_1, _2 | half-rate 2:1 serialiser: CK=1 Y=D0 (taken at CK rise), CK=0 Y=D1 (at CK fall) | generators/mux.py (blocks) |
-| flintmux_dly2_1, _dly4_1, _dly8_1 | X = A after 2 / 4 / 8 inverters (long-L inner stages; 366 / 752 / 1035 ps typ at 10 fF, extracted) | generators/dly.py (blocks.inv with a gate length) |
-| flintmux_dlyt_1 | X = A after 3 current-starved inverters and an output inverter; analog inputs VBN / VBP set the delay (557 .. 2829 ps typ over VCTRL = 1.00 .. 0.40 VDD, extracted) | generators/dlyt.py |
+| flintmux_dly2_1, _dly4_1, _dly8_1 | X = A after 2 / 4 / 8 inverters (long-L inner stages; 366 / 752 / 1035 ps typ at 10 fF, extracted: reports/delay_vs_kit.md) | generators/dly.py (blocks.inv with a gate length) |
+| flintmux_dlyt_1 | X = A after 3 current-starved inverters and an output inverter; analog inputs VBN / VBP set the delay (558 .. 2829 ps typ over VCTRL = 1.00 .. 0.40 VDD, extracted: its figures.toml) | generators/dlyt.py |
 | flintmux_dlybias_1 | bias for flintmux_dlyt_1: analog VCTRL -> VBN, VBP (no logic; a DC test instead of the Verilog comparison) | generators/dlyt.py |
 
 Tunable delay and bias (issue 16; reports/tunable.md). The bias cell is a row cell, placed
@@ -253,12 +262,12 @@ XOR; DC figures from `python -m flintmux.verify.slicebench --commit` into
 every slice type abutting beside a kit `sg13g2_IOPadOut16mA`, DRC zero at the template
 width and at a 90 um IO LEF width, column LVS against the assembled hand CDLs).
 
-| slice | content | figures (extracted, typ / slow / fast) |
+| slice | content | figures (extracted, typ / slow / fast; reports/slices.toml, reports/driver_impedance.toml) |
 |---|---|---|
 | flintmux_tapslice_1 | substrate + NWell ties only | - |
 | flintmux_fillslice_1 | straps, spines, bias track; no devices, no ties | - |
 | flintmux_tieslice_1 | TIE_HI / TIE_LO (Metal2 pins at the VDD edge), no gate on a rail | TIE_HI = VDD, TIE_LO < 0.1 uV |
-| flintmux_decapslice_1 | lv NMOS + PMOS, L 1 um, VDD-VSS | 26.4 / 25.1 / 27.6 pF; 573 / 156 / 2030 nA |
+| flintmux_decapslice_1 | lv NMOS + PMOS, L 1 um, VDD-VSS | 26.4 / 25.1 / 27.6 pF; 573 / 155 / 2030 nA |
 | flintmux_swingrefslice_1 | VBIAS near VDD/2 (diode PMOS over diode NMOS) | 0.497 / 0.506 / 0.497 VDD; 6.6 / 12.2 / 3.8 mV per uA |
 | flintmux_drvslice_1 | segmented voltage-mode driver: pre-driver DIN -> DN, eight SST legs (EN0..EN7), PAD | 50 ohm +-10 % at 5 / 8 / 3 legs (nominal-level table); reports/driver.md |
 
@@ -297,8 +306,8 @@ minimum and maximum and fails beyond 0.2 % or on any code that does not lower th
 Calibration (phase 2, `flintmux/verify/termcal.py`): each half against an external 100 ohm to the
 opposite rail on a replica slice, a comparator against a matched divider half a step above target,
 a 4-step successive approximation; replayed on the measured replica voltages at every condition
-with a +-2 mV comparator offset. Measured (extracted): code 7 = 49.44 ohm at typ; 59.30 .. 41.61 ohm
-over the codes at typ, 36.66 .. 69.04 ohm over every condition; steps 0.84 .. 1.65 ohm, every code
+with a +-2 mV comparator offset. Measured (extracted, reports/term.toml): code 7 = 49.44 ohm at
+typ; 59.30 .. 41.61 ohm over the codes at typ, 36.66 .. 69.04 ohm over every condition; steps 0.84 .. 1.65 ohm, every code
 lowers the resistance at every condition; abs(Z) at 4 GHz 47.61 ohm (code 7, typ; PAD 48 fF).
 Uncalibrated (code 7 kept): 43.61 .. 57.64 ohm (-12.8 .. +15.3 %); calibrated: 49.17 .. 51.23 ohm
 (-1.7 .. +2.5 %), codes PD 2 .. 14, PU 1 .. 13.
@@ -327,15 +336,18 @@ pin, edge and index slew S the multipliers are calibrated (a small ngspice of it
 0.2 %) so that the stage's 20-80 % slew into a capacitor of the pin's rise/fall capacitance is
 S: the slew STA computes for a driver loaded by that pin, which is where STA reads our table.
 The pin then carries a real driver's waveform, the cell's own Miller charge acting back on
-it; an ideal ramp ignored that and left the x16 inputs 6-7 % optimistic behind a kit inv_1
-(`reports/liberty_in_context.md`, `python -m bench.in_context`: now within 3 %, all our cells
--1.4 .. +5.2 %). Delays are measured from the pin's 50 %; setup/hold offsets between the
+it; an ideal ramp ignores that. Against a cell behind a real kit inverter (`python -m
+bench.in_context`, `reports/liberty_in_context.md`: the Liberty read at the pin slew that
+inverter produces) our tables read -0.8 .. +14.7 % against simulation, the kit's own
+-26.1 .. +2.8 % against its schematics; the x16 cells' worst, 14.7 %, misses its 5 % goal (a row
+of reports/unmet.toml). Delays are measured from the pin's 50 %; setup/hold offsets between the
 data and clock pins' 50 % points, each pin through its own driver. Static inputs, pin and
 output capacitances and leakage keep ideal sources. What the convention assumes: the net
 is the pin alone (the driver is sized for the slew into this pin's capacitance), so at the
 slow end of the axis the driver is weak and the cell's Miller charge holds its input near
-the threshold: typ delays against the ideal-ramp tables +2 % (median, 18.6 ps) .. +34 %
-(2.51 ns), transitions +12 % median at 2.51 ns. A slow slew from a driver with a larger
+the threshold: typ delays against the ideal-ramp tables (measured when the convention came in,
+899df56, not re-measured) +2 % (median, 18.6 ps) .. +34 % (2.51 ns), transitions +12 % median
+at 2.51 ns. A slow slew from a driver with a larger
 fanout has less of that; a fixed buf_1 with a slower gate ramp (how the kit's characterizer
 may read "buf_1 active driver") would too, but cannot reach the fast end into an x16 pin.
 The calibrated sizes are in
@@ -343,9 +355,9 @@ The calibrated sizes are in
 drives its independent arc checks the same way.
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
-(within 7.3 ps of a 5 ps-step run); the search predicts the limit from the
-measured clock-to-output pushout of each trial (its log is close to linear in
-the offset), ~5 transients a point (the first row and column seeded from the
+(within 7.3 ps of a 5 ps-step run when measured, f57a33b); the search predicts the limit
+from the measured clock-to-output pushout of each trial (its log is close to linear in the
+offset), ~5 transients a point (reports/char_speed.md; the first row and column seeded from the
 other latch's table of the same kind and data edge). Datasheets are generated from the
 Verilog description, the hand CDL, the Liberty and the LEF: `python -m flintmux.views.datasheet`;
 each links a KLayout picture of the layout (kit layer colours) that `make` renders
@@ -384,8 +396,8 @@ per D0/D1 slot and their per-sample difference. Mean, sigma and 3-sigma per arc 
 reports/mc.md and reports/mc.toml, which the datasheets read (regenerate them with
 `python -m flintmux.views.datasheet --commit CELL ...`). Any cell of the list can be rerun
 and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" MC_JOBS=4`
-(the full run took 78 min on one core, a serialiser's typ run 11-20 min of it).
-`make check` (tests/test_mc.py, ~20 s) runs 20 draws of flintmux_dly2_1 at two seeds and
+(at d4f44db the full run took 78 min on one core, a serialiser's typ run 11-20 min of it).
+`make check` (tests/test_mc.py) runs 20 draws of flintmux_dly2_1 at two seeds and
 asserts non-zero sigmas within x2 of each other and of the committed run, a seed
 reproduces its draws, and the nominal section (sigma 0) fails the check; each committed
 run carries the digest of the netlist it simulated, and the check fails on a cell whose
