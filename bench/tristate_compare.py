@@ -330,8 +330,8 @@ WHY = """\
   ~3.5 ns after the edge, no leak path), so the stacked x16 kept the enable devices at Y
   and paid in intrinsic delay. Paid for now: A drives the output gates through the
   transmission gates, so behind a weak driver the pin waveform has a slow tail that an
-  ideal-ramp Liberty does not see: reports/liberty_in_context.md reads tinv_16's Liberty
-  14-19 % optimistic behind sg13g2_inv_1 and 8-14 % behind inv_4 (the stacked x16: 3-8 %),
+  ideal-ramp Liberty does not see: reports/liberty_in_context.md read tinv_16's ideal-ramp
+  Liberty (before issue 15) 14-19 % optimistic behind sg13g2_inv_1 and 8-14 % behind inv_4 (the stacked x16: 3-8 %),
   all of it in the waveform-shape part, while the simulated in-context delay itself is no
   worse than the stacked x16's (behind inv_4 198.5 / 172.7 ps against 216.1 / 168.7) and
   the driver sees 23 fF instead of 51. Wider transmission gates do not help: at schematic
@@ -339,7 +339,8 @@ WHY = """\
   gate all read -12 .. -18 % behind inv_1 and -6 .. -12 % behind inv_4: the error is the
   input tail against the unstacked output pair's crossover, not the gates' resistance. An
   active pre-driver in the characterization deck (issue 15's lead) is what would fold
-  this into the table.
+  this into the table; issue 15 put one there, and what the tables read in context since
+  stands in reports/liberty_in_context.md.
   Enable 108 / 85 ps and disable 93 ps at 10 fF go through the enable inverter and the
   gates (sg13g2_einvn_8: 62 / 111 and 55 ps); leakage 750 pW (einvn_8 544).
 * **tbuf_4 (meets).** Redrawn with tbuf_16's NAND/NOR pre-drivers at one finger per device

@@ -109,7 +109,8 @@ CAP_TMAX = 10e-12
 # output slew into a plain capacitor equal to the pin's rise (fall) capacitance is the index
 # slew: the slew STA computes for a driver loaded by that pin, which is where STA reads our
 # table. The pin sees a real driver's waveform and its own Miller charge acting back on it,
-# which an ideal ramp ignores (reports/liberty_in_context.md: x16 inputs 6-7 % optimistic).
+# which an ideal ramp ignores (with ideal ramps, before issue 15, the x16 inputs read 6-7 %
+# optimistic behind a kit inv_1; how the tables read in context now: reports/liberty_in_context.md).
 # Static inputs, pin and output capacitances and leakage keep ideal sources.
 DRIVER_CELL = "sg13g2_buf_1"
 DRIVER_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
