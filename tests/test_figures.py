@@ -198,7 +198,7 @@ def kit_dlygate_cap():
 
 def driver_alone(corner: str) -> Callable[[], tuple[str, ...]]:
     def source():
-        m = re.search(rf"^\|\s*drvonly code \d+\s*\|\s*{corner}\s*\|\s*([\d.]+) Gb/s\s*\|", 
+        m = re.search(rf"^\|\s*drvonly code \d+\s*\|\s*{corner}\s*\|\s*([\d.]+) Gb/s\s*\|",
                       (ROOT / "reports/driver.md").read_text(), re.M)
         return (m.group(1),)
     source.__doc__ = f"reports/driver.md max-rate table: the driver alone at {corner}"
