@@ -106,12 +106,17 @@ def test_faulty_entry_rejected(name, committed):
     rep = check(FIX / "c-lib-entries" / name)
     bad = rep.failures
     assert bad, f"{name}: the check passed a Liberty with {name.split('__')[0]}"
-    stray = [str(e) for e in bad if not re.search(ENTRY_CASES[name], e.place)]
-    assert not stray, f"{name}: entries failed that the fault does not touch: {stray[:4]}"
+    hit = [e for e in bad if re.search(ENTRY_CASES[name], e.place)]
+    assert hit, f"{name}: the damaged entries passed; failing instead: {[str(e) for e in bad[:4]]}"
     src = name.split("__")[1]
     cell = re.sub(r"_(typ|slow|fast)_.*", "", src)
     rec = committed[str((ROOT / "cells" / cell / src).resolve())]
     assert rec["ok"], f"the committed {src} fails the same check: {rec['error'] or rec['entries'][:2]}"
+    # nothing else fails but entries the case file holds other values of than today's file
+    # (it was made from the library of 419ffc3, whose energies were re-measured since: issue 24)
+    today = {e.place: getattr(e, "lib", None) for e in check(ROOT / "cells" / cell / src).entries}
+    stray = [str(e) for e in bad if e not in hit and getattr(e, "lib", None) == today.get(e.place)]
+    assert not stray, f"{name}: entries failed that the fault does not touch: {stray[:4]}"
 
 
 def test_damaged_liberty_delay_is_caught(committed):
@@ -124,18 +129,46 @@ def test_damaged_liberty_delay_is_caught(committed):
 
 
 # ---------------------------------------------- the gate at its edges (26) ----
+RISE = "pin(Y)/timing[A,combinational]/cell_rise["
+
+
 @pytest.mark.parametrize("factor", sorted(GATE_CASES), ids=[f"x{f}" for f in sorted(GATE_CASES)])
 def test_gate_edges_case(factor, committed):
     """Shared case c-gate-edges: tinv_1 typ with its A -> Y cell_rise table scaled; the 10 %
-    gate fails 1.12 and 0.88 (every checked point of that table) and passes the others."""
+    gate fails 1.12 and 0.88 (every checked point of that table) and passes the others.
+
+    The case files were scaled from the library of 419ffc3; since then its internal energies
+    were re-measured (issue 24: the characterizer's static-current correction), so the files'
+    other entries are judged too but the case's verdict is the scaled table's. The same factor
+    on today's committed file must give that verdict for the whole file."""
+    want = GATE_CASES[factor]
     rep = check(FIX / "c-gate-edges" / f"x{factor}__flintmux_tinv_1_typ_1p20V_25C.lib")
-    rise = [e for e in rep.entries if e.place.startswith("pin(Y)/timing[A,combinational]/cell_rise[")]
+    rise = [e for e in rep.entries if e.place.startswith(RISE)]
     assert len(rise) == len(libcheck.POINTS)
-    if GATE_CASES[factor]:
-        assert rep.ok, f"x{factor}: the gate failed a table within its tolerance: {rep.failures[:3]}"
+    assert all(e.ok == want for e in rise), f"x{factor}: {[str(e) for e in rise if e.ok != want]}"
+    today = TINV.read_text()
+    scaled = _scaled_copy(today, factor)
+    rep = check(scaled)
+    if want:
+        assert rep.ok, f"x{factor} of today's file: the gate failed within its tolerance: {rep.failures[:3]}"
     else:
-        assert all(not e.ok for e in rise), f"x{factor}: the gate passed {[str(e) for e in rise if e.ok]}"
-        assert all(re.search(r"/cell_rise\[", e.place) for e in rep.failures), rep.failures[:3]
+        assert rep.failures and all(e.place.startswith(RISE) for e in rep.failures), rep.failures[:3]
+        assert len(rep.failures) == len(libcheck.POINTS), [str(e) for e in rep.failures]
+
+
+def _scaled_copy(text: str, factor: float) -> Path:
+    """Today's tinv_1 typ file with every value of its A -> Y cell_rise table times `factor`,
+    as the case's files were made."""
+    t0 = text.index('related_pin : "A";')
+    k = text.index("cell_rise (", t0)
+    v0 = text.index("values (", k)
+    v1 = text.index(");", v0)
+    body = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                  lambda m: liberty.fmt(float(m.group(0)) * factor), text[v0 + len("values ("):v1])
+    out = LIBCHECK / "copies" / f"today_x{factor}" / TINV.name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:v0 + len("values (")] + body + text[v1:])
+    return out
 
 
 # one entry of every kind the gate judges (TOL), in tinv_1 typ

@@ -170,6 +170,11 @@ and the other case files), never in a committed file:
   to `(posedge|negedge CK => (O +: D))` with D the ff's `next_state`, `setup_rising` to
   `$setup(D, posedge CK, ..)`, `hold_falling` to `$hold(negedge CK, D, ..)`. Missing, extra and
   unreadable entries fail, for every per-cell and library Liberty file.
+- Liberty entries against an independent simulation (`verify/libcheck.py`, see Liberty below):
+  delays and transitions of both edges, energies, pin capacitances and ranges, leakage and
+  setup/hold of both data edges, every committed per-cell file at every corner; swapped edges,
+  a halved table, a minimum written for a mean, a swapped sense are caught by value, never by
+  comparison with the regenerated library (`tests/test_libcheck.py`).
 - Liberty `function`/`three_state` against the Verilog model in iverilog over the whole truth
   table; a cell with `ff` groups is driven through a fixed 200-step walk of clock and data
   changes while the Liberty side keeps the ff states.
