@@ -66,24 +66,39 @@ def _edge_verdicts() -> dict[str, bool]:
 
 def test_gate_edge_files_get_the_readme_verdicts():
     """Each file (A -> Y cell_rise scaled) in place of the committed one: the verdict its README
-    gives, and every failing value is in that table."""
+    gives on that table. The files were scaled from the library of 419ffc3, whose internal
+    energies were re-measured since (issue 24), so a value outside the table may differ from
+    today's; the same factor applied to today's file gives the verdict for the whole file, every
+    failing value in that table."""
     verdicts = _edge_verdicts()
     files = sorted(EDGES.glob(f"x*__{CELL}_{CORNER}.lib"))
     assert sorted(f.name.split("__")[0][1:] for f in files) == sorted(verdicts)
     table = "pin(Y)/timing[related_pin=A,timing_type=combinational]/cell_rise/values["
+    today = (ROOT / REL).read_text()
     wrong = []
     for f in files:
         factor = f.name.split("__")[0][1:]
-        diffs = _run(_copy_with(f.read_text(), f"edge_{factor}"))
-        bad = [d for d in diffs if not d.ok]
-        named = ", ".join(f"{d.place.rsplit('/', 1)[-1]} {d.ref} -> {d.new} ({d.err:.2f} x allowed)" for d in bad)
-        if any(table not in d.place for d in bad):
-            wrong.append(f"x{factor}: a value outside A -> Y cell_rise failed (the committed file no longer "
-                         f"matches the one the fixture was scaled from?): {named}")
-        elif bool(bad) == verdicts[factor]:
-            wrong.append(f"x{factor}: {'failed' if bad else 'passed'} ({named or 'every value within'}); "
-                         f"README: must {'pass' if verdicts[factor] else 'fail'}")
+        for label, text in ((f.name, f.read_text()), (f"today x{factor}", _scale_table(today, float(factor)))):
+            diffs = _run(_copy_with(text, f"edge_{factor}_{label[:5]}"))
+            bad = [d for d in diffs if not d.ok]
+            in_table = [d for d in bad if table in d.place]
+            named = ", ".join(f"{d.place.rsplit('/', 1)[-1]} {d.ref} -> {d.new} ({d.err:.2f} x allowed)" for d in in_table)
+            if bool(in_table) == verdicts[factor]:
+                wrong.append(f"{label}: the table {'failed' if in_table else 'passed'} ({named or 'every value within'}); "
+                             f"README: must {'pass' if verdicts[factor] else 'fail'}")
+            if label.startswith("today") and len(in_table) != len(bad):
+                wrong.append(f"{label}: a value outside A -> Y cell_rise failed: "
+                             f"{[d.place for d in bad if table not in d.place][:3]}")
     assert not wrong, "\n".join(wrong)
+
+
+def _scale_table(text: str, factor: float) -> str:
+    """`text` with every value of the first A -> Y cell_rise table times `factor` (4 digits)."""
+    t0 = text.index('related_pin : "A";')
+    v0 = text.index("values (", text.index("cell_rise (", t0)) + len("values (")
+    v1 = text.index(");", v0)
+    body = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: liberty.fmt(float(m.group(0)) * factor), text[v0:v1])
+    return text[:v0] + body + text[v1:]
 
 
 # ----------------------------------------------------------------- each bound, both sides (issue 26)
