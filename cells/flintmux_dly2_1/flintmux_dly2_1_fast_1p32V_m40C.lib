@@ -121,22 +121,22 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001492, -0.0009782, -0.0007239, 0.00004347, -0.0001955, -0.000245", \
-            "-0.001814, -0.001987, -0.001835, -0.001355, -0.001036, -0.00104", \
-            "-0.001998, -0.002411, -0.002554, -0.002383, -0.00211, -0.002011", \
-            "0.00395, 0.002568, 0.001153, 0.0005717, 0.0004495, 0.000497", \
-            "0.01267, 0.01079, 0.008138, 0.00676, 0.006122, 0.005955" \
+            "-0.0008645, -0.0009778, -0.0007237, 0.0000437, -0.0001942, -0.0002432", \
+            "-0.001813, -0.001987, -0.001835, -0.001355, -0.001035, -0.001038", \
+            "-0.002004, -0.002414, -0.002554, -0.002382, -0.00211, -0.00201", \
+            "0.003627, 0.002302, 0.001004, 0.0005286, 0.0004476, 0.0004976", \
+            "0.01219, 0.01035, 0.00781, 0.006584, 0.00608, 0.005952" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01425, 0.02478, 0.02435, 0.02435, 0.02483, 0.02447", \
-            "0.02377, 0.02345, 0.02346, 0.02374, 0.02383, 0.02371", \
-            "0.02368, 0.02321, 0.02307, 0.02334, 0.02349, 0.02347", \
-            "0.02714, 0.02603, 0.02508, 0.0256, 0.02631, 0.02646", \
-            "0.03565, 0.03397, 0.03148, 0.031, 0.0318, 0.0323" \
+            "0.02548, 0.02478, 0.0244, 0.02435, 0.02489, 0.02463", \
+            "0.02473, 0.024, 0.02356, 0.02375, 0.02386, 0.02385", \
+            "0.02497, 0.02407, 0.02335, 0.02336, 0.02351, 0.02358", \
+            "0.03062, 0.02908, 0.02714, 0.02648, 0.02641, 0.02648", \
+            "0.03948, 0.03756, 0.03443, 0.0329, 0.03245, 0.03239" \
           );
         }
       }

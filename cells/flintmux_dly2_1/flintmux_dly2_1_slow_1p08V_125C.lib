@@ -121,22 +121,22 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0000908, 0.0002187, 0.0002924, 0.0002123, 0.0005686, 0.0005627", \
-            "-0.0004711, -0.0004436, -0.000236, 0.0001473, 0.0003308, 0.0003325", \
-            "-0.001078, -0.001074, -0.0009285, -0.0006876, -0.0005142, -0.0004769", \
-            "-0.001122, -0.00128, -0.001319, -0.001219, -0.001082, -0.0009931", \
-            "-0.000002252, -0.0003805, -0.0006362, -0.0006744, -0.0005982, -0.0005135" \
+            "-0.00006901, 0.0002218, 0.0002936, 0.000214, 0.0005719, 0.0005686", \
+            "-0.0004607, -0.0004399, -0.0002348, 0.0001489, 0.0003341, 0.0003383", \
+            "-0.001073, -0.001072, -0.0009274, -0.000686, -0.0005111, -0.0004713", \
+            "-0.001182, -0.001317, -0.00133, -0.001218, -0.00108, -0.0009881", \
+            "-0.0001343, -0.0004837, -0.0006876, -0.0006849, -0.0005966, -0.0005092" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01415, 0.0149, 0.01482, 0.0162, 0.01545, 0.01535", \
-            "0.0141, 0.01433, 0.01467, 0.01493, 0.01506, 0.01501", \
-            "0.0137, 0.01388, 0.01421, 0.0145, 0.01463, 0.0146", \
-            "0.01343, 0.0135, 0.01385, 0.0142, 0.01437, 0.01442", \
-            "0.01446, 0.01423, 0.01431, 0.01467, 0.01491, 0.015" \
+            "0.01498, 0.0149, 0.01483, 0.01572, 0.01547, 0.01542", \
+            "0.01468, 0.0146, 0.01471, 0.01493, 0.01508, 0.01508", \
+            "0.01426, 0.01417, 0.01426, 0.0145, 0.01464, 0.01466", \
+            "0.01445, 0.01422, 0.01412, 0.01423, 0.01437, 0.01445", \
+            "0.01558, 0.01515, 0.01483, 0.01481, 0.01492, 0.01501" \
           );
         }
       }

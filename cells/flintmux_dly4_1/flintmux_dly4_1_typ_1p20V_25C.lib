@@ -121,22 +121,22 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02179, 0.02273, 0.02284, 0.02301, 0.02327, 0.02318", \
-            "0.02191, 0.02204, 0.02233, 0.02258, 0.02292, 0.023", \
-            "0.02179, 0.0218, 0.02198, 0.02223, 0.02248, 0.02256", \
-            "0.02339, 0.02332, 0.02341, 0.02364, 0.02384, 0.02392", \
-            "0.02759, 0.0275, 0.02758, 0.02778, 0.02796, 0.02805" \
+            "0.02276, 0.02273, 0.02286, 0.02301, 0.02327, 0.02318", \
+            "0.02233, 0.02226, 0.02237, 0.02258, 0.02292, 0.023", \
+            "0.02196, 0.02189, 0.022, 0.02223, 0.02248, 0.02256", \
+            "0.02338, 0.02331, 0.02341, 0.02364, 0.02384, 0.02393", \
+            "0.02755, 0.02747, 0.02755, 0.02777, 0.02796, 0.02805" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02565, 0.02686, 0.02685, 0.02714, 0.02733, 0.02728", \
-            "0.02614, 0.02619, 0.02649, 0.02684, 0.02704, 0.02696", \
-            "0.02613, 0.026, 0.02616, 0.02646, 0.02659, 0.02657", \
-            "0.02744, 0.02722, 0.02726, 0.02754, 0.02769, 0.02772", \
-            "0.03134, 0.0311, 0.03115, 0.03142, 0.0316, 0.03166" \
+            "0.0271, 0.02686, 0.02689, 0.02714, 0.02737, 0.02741", \
+            "0.02674, 0.0265, 0.02655, 0.02684, 0.02706, 0.02707", \
+            "0.02637, 0.02613, 0.02618, 0.02646, 0.02661, 0.02666", \
+            "0.02747, 0.02723, 0.02727, 0.02754, 0.02769, 0.02775", \
+            "0.03143, 0.03118, 0.03119, 0.03143, 0.0316, 0.03166" \
           );
         }
       }

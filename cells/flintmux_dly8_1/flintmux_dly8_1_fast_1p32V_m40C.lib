@@ -121,22 +121,22 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05228, 0.05227, 0.0525, 0.05288, 0.053, 0.05285", \
+            "0.05228, 0.05227, 0.0525, 0.05288, 0.05301, 0.05285", \
             "0.05176, 0.05175, 0.05199, 0.05234, 0.05285, 0.05289", \
             "0.05261, 0.0526, 0.05284, 0.05316, 0.05331, 0.05335", \
-            "0.0627, 0.06268, 0.0629, 0.06324, 0.06361, 0.06363", \
-            "0.07875, 0.07873, 0.07894, 0.07929, 0.07936, 0.07938" \
+            "0.06267, 0.06265, 0.06288, 0.06324, 0.06361, 0.06363", \
+            "0.07867, 0.07865, 0.07888, 0.07925, 0.07935, 0.07938" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05761, 0.05742, 0.05763, 0.05795, 0.05806, 0.05817", \
-            "0.05711, 0.05693, 0.05716, 0.05749, 0.05801, 0.05795", \
-            "0.05775, 0.05757, 0.05777, 0.05815, 0.05841, 0.05832", \
-            "0.06744, 0.06726, 0.06749, 0.06788, 0.06816, 0.06811", \
-            "0.08347, 0.0833, 0.08355, 0.08397, 0.08421, 0.08425" \
+            "0.05761, 0.05742, 0.05763, 0.05795, 0.05811, 0.05834", \
+            "0.05711, 0.05693, 0.05716, 0.05749, 0.05805, 0.05811", \
+            "0.05775, 0.05757, 0.05777, 0.05815, 0.05843, 0.05842", \
+            "0.0675, 0.06732, 0.06752, 0.06788, 0.06816, 0.06813", \
+            "0.0837, 0.08351, 0.08373, 0.08405, 0.08423, 0.08426" \
           );
         }
       }

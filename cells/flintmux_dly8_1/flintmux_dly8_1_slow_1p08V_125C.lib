@@ -121,22 +121,22 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03261, 0.03273, 0.03296, 0.0331, 0.03323, 0.03325", \
-            "0.0323, 0.03238, 0.03259, 0.03286, 0.03296, 0.03298", \
+            "0.03263, 0.03273, 0.03296, 0.0331, 0.03323, 0.03325", \
+            "0.03231, 0.03238, 0.03259, 0.03287, 0.03296, 0.03298", \
             "0.03202, 0.03209, 0.03229, 0.03253, 0.03263, 0.03264", \
-            "0.0323, 0.03237, 0.03257, 0.03279, 0.03289, 0.0329", \
-            "0.03371, 0.03378, 0.03397, 0.03419, 0.03429, 0.03431" \
+            "0.0323, 0.03237, 0.03257, 0.03279, 0.03289, 0.03291", \
+            "0.0337, 0.03377, 0.03397, 0.03419, 0.03429, 0.03431" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0359, 0.03597, 0.03618, 0.03636, 0.03649, 0.03644", \
-            "0.03563, 0.0357, 0.03593, 0.03617, 0.03624, 0.03621", \
-            "0.03533, 0.03539, 0.03562, 0.03585, 0.03591, 0.03589", \
-            "0.03545, 0.0355, 0.03573, 0.03595, 0.03603, 0.03602", \
-            "0.03674, 0.0368, 0.03703, 0.03726, 0.03733, 0.03735" \
+            "0.03593, 0.03597, 0.03618, 0.03637, 0.03651, 0.03651", \
+            "0.03565, 0.0357, 0.03593, 0.03617, 0.03625, 0.03628", \
+            "0.03533, 0.03539, 0.03562, 0.03585, 0.03593, 0.03594", \
+            "0.03545, 0.0355, 0.03573, 0.03595, 0.03603, 0.03605", \
+            "0.03675, 0.03681, 0.03703, 0.03726, 0.03733, 0.03735" \
           );
         }
       }

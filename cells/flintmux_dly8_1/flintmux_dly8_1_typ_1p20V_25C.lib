@@ -121,22 +121,22 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04002, 0.04147, 0.04173, 0.042, 0.04221, 0.04209", \
-            "0.04091, 0.04099, 0.04125, 0.04158, 0.04172, 0.04175", \
+            "0.04139, 0.04147, 0.04173, 0.042, 0.04221, 0.04209", \
+            "0.04092, 0.04099, 0.04125, 0.04158, 0.04172, 0.04175", \
             "0.04069, 0.04077, 0.04101, 0.04133, 0.04147, 0.04149", \
-            "0.04287, 0.04294, 0.04319, 0.04347, 0.04361, 0.04364", \
-            "0.0477, 0.04777, 0.04801, 0.04829, 0.04844, 0.04846" \
+            "0.04286, 0.04294, 0.04318, 0.04347, 0.04361, 0.04364", \
+            "0.04767, 0.04775, 0.04799, 0.04828, 0.04843, 0.04846" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04244, 0.0456, 0.04586, 0.04611, 0.04626, 0.04621", \
-            "0.04513, 0.04517, 0.04546, 0.04576, 0.04579, 0.04576", \
-            "0.04485, 0.04488, 0.04517, 0.04546, 0.04565, 0.04555", \
-            "0.04674, 0.04678, 0.04706, 0.04737, 0.04747, 0.04751", \
-            "0.05156, 0.0516, 0.05189, 0.05221, 0.05232, 0.05235" \
+            "0.04557, 0.0456, 0.04586, 0.04612, 0.04629, 0.04633", \
+            "0.04514, 0.04518, 0.04546, 0.04576, 0.04581, 0.04587", \
+            "0.04485, 0.04488, 0.04517, 0.04546, 0.04567, 0.04564", \
+            "0.04675, 0.04678, 0.04707, 0.04737, 0.04747, 0.04752", \
+            "0.05161, 0.05164, 0.05192, 0.05222, 0.05232, 0.05236" \
           );
         }
       }

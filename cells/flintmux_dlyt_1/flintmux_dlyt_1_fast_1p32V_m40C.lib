@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01648, 0.01703, 0.0167, 0.01683, 0.01691, 0.01694", \
-            "0.01732, 0.01668, 0.01635, 0.01646, 0.0167, 0.01677", \
+            "0.01766, 0.01703, 0.0167, 0.01683, 0.01691, 0.01694", \
+            "0.01733, 0.01668, 0.01635, 0.01646, 0.0167, 0.01677", \
             "0.0177, 0.01705, 0.01672, 0.01682, 0.01701, 0.01709", \
-            "0.024, 0.02334, 0.02297, 0.02302, 0.02319, 0.02328", \
-            "0.03445, 0.03377, 0.03337, 0.03338, 0.0335, 0.03358" \
+            "0.02393, 0.02328, 0.02293, 0.02301, 0.02319, 0.02328", \
+            "0.03431, 0.03364, 0.03327, 0.03332, 0.03349, 0.03358" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02082, 0.02207, 0.02192, 0.02208, 0.02222, 0.02218", \
-            "0.0223, 0.02178, 0.02165, 0.02189, 0.02203, 0.02198", \
-            "0.02267, 0.02215, 0.02201, 0.02224, 0.02243, 0.02241", \
-            "0.02871, 0.0282, 0.02811, 0.02839, 0.02861, 0.02867", \
-            "0.03892, 0.0384, 0.03828, 0.0386, 0.03893, 0.03904" \
+            "0.02259, 0.02207, 0.02192, 0.02208, 0.02229, 0.02239", \
+            "0.02231, 0.02178, 0.02165, 0.02189, 0.02206, 0.02213", \
+            "0.02267, 0.02215, 0.02201, 0.02224, 0.02244, 0.02251", \
+            "0.02892, 0.02838, 0.02822, 0.02842, 0.02861, 0.02869", \
+            "0.03935, 0.03879, 0.03858, 0.03877, 0.03897, 0.03904" \
           );
         }
       }

@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0272, 0.025, 0.02106, 0.01886, 0.01801, 0.01773", \
-            "0.02695, 0.02473, 0.02082, 0.01867, 0.01782, 0.01754", \
+            "0.02724, 0.025, 0.02106, 0.01886, 0.01801, 0.01773", \
+            "0.02696, 0.02474, 0.02082, 0.01867, 0.01782, 0.01754", \
             "0.02695, 0.02473, 0.0208, 0.01862, 0.01777, 0.01749", \
             "0.02947, 0.02725, 0.02332, 0.02114, 0.02028, 0.02", \
-            "0.03541, 0.03318, 0.02924, 0.02705, 0.02619, 0.0259" \
+            "0.03538, 0.03316, 0.02922, 0.02704, 0.02618, 0.0259" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03252, 0.03056, 0.02654, 0.02412, 0.02342, 0.0231", \
-            "0.03235, 0.03029, 0.02628, 0.02387, 0.02311, 0.02283", \
-            "0.0324, 0.03031, 0.02629, 0.02389, 0.02314, 0.02288", \
-            "0.03442, 0.03233, 0.02831, 0.02592, 0.02518, 0.02495", \
-            "0.04031, 0.03821, 0.03417, 0.03176, 0.03101, 0.03078" \
+            "0.03269, 0.03056, 0.02654, 0.02412, 0.02342, 0.02321", \
+            "0.03242, 0.03032, 0.02628, 0.02387, 0.02311, 0.02289", \
+            "0.03242, 0.03032, 0.02629, 0.02389, 0.02314, 0.02292", \
+            "0.03443, 0.03233, 0.02831, 0.02592, 0.02518, 0.02496", \
+            "0.04039, 0.03829, 0.03421, 0.03178, 0.03102, 0.03078" \
           );
         }
       }

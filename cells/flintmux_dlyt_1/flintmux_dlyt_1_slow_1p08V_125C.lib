@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01103, 0.01086, 0.01077, 0.01085, 0.01098, 0.01106", \
-            "0.0109, 0.01067, 0.0106, 0.0107, 0.01083, 0.01091", \
-            "0.01073, 0.01049, 0.01041, 0.0105, 0.01064, 0.01072", \
+            "0.01108, 0.01086, 0.01077, 0.01085, 0.01099, 0.01106", \
+            "0.01091, 0.01067, 0.0106, 0.0107, 0.01083, 0.01091", \
+            "0.01074, 0.01049, 0.01041, 0.01051, 0.01064, 0.01072", \
             "0.0109, 0.01065, 0.01057, 0.01066, 0.0108, 0.01087", \
-            "0.01177, 0.01152, 0.01143, 0.01152, 0.01165, 0.01172" \
+            "0.01175, 0.01151, 0.01142, 0.01151, 0.01165, 0.01172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01421, 0.01405, 0.01406, 0.01424, 0.01435, 0.01434", \
-            "0.01411, 0.01396, 0.01394, 0.01409, 0.01421, 0.01422", \
-            "0.01398, 0.01382, 0.01381, 0.01397, 0.01409, 0.01411", \
-            "0.01412, 0.01395, 0.01394, 0.01409, 0.01422, 0.01426", \
-            "0.01496, 0.01479, 0.01478, 0.01494, 0.01507, 0.01512" \
+            "0.01428, 0.01405, 0.01406, 0.01424, 0.01437, 0.01442", \
+            "0.01413, 0.01396, 0.01394, 0.01409, 0.01422, 0.01428", \
+            "0.01399, 0.01382, 0.01381, 0.01397, 0.0141, 0.01416", \
+            "0.01412, 0.01395, 0.01394, 0.01409, 0.01422, 0.01428", \
+            "0.01498, 0.0148, 0.01479, 0.01494, 0.01507, 0.01513" \
           );
         }
       }

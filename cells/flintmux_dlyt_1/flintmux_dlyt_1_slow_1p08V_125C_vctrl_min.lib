@@ -122,10 +122,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01632, 0.01494, 0.01277, 0.01173, 0.01135, 0.01125", \
-            "0.0162, 0.01483, 0.01269, 0.01164, 0.01126, 0.01116", \
-            "0.01605, 0.01467, 0.01251, 0.01146, 0.01108, 0.01099", \
-            "0.01603, 0.01463, 0.01246, 0.01141, 0.01103, 0.01093", \
+            "0.01633, 0.01494, 0.01278, 0.01173, 0.01135, 0.01125", \
+            "0.01625, 0.01485, 0.01269, 0.01164, 0.01126, 0.01116", \
+            "0.01608, 0.01468, 0.01251, 0.01146, 0.01108, 0.01099", \
+            "0.01603, 0.01463, 0.01246, 0.01141, 0.01103, 0.01094", \
             "0.01628, 0.01488, 0.01271, 0.01166, 0.01128, 0.01118" \
           );
         }
@@ -133,11 +133,11 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01948, 0.01833, 0.01634, 0.01521, 0.01484, 0.01475", \
-            "0.01929, 0.01813, 0.01621, 0.01511, 0.01471, 0.01461", \
-            "0.01923, 0.01805, 0.01611, 0.01499, 0.0146, 0.0145", \
+            "0.0195, 0.01833, 0.01635, 0.01521, 0.01484, 0.01475", \
+            "0.0194, 0.01819, 0.01621, 0.01511, 0.01471, 0.01461", \
+            "0.01929, 0.01808, 0.01611, 0.01499, 0.0146, 0.0145", \
             "0.01924, 0.01803, 0.01606, 0.01494, 0.01455, 0.01445", \
-            "0.01944, 0.01823, 0.01625, 0.01514, 0.01474, 0.01465" \
+            "0.01944, 0.01823, 0.01625, 0.01513, 0.01474, 0.01465" \
           );
         }
       }

@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01369, 0.01354, 0.01346, 0.01355, 0.01368, 0.01376", \
-            "0.01355, 0.01323, 0.01314, 0.01329, 0.01347, 0.01356", \
-            "0.01342, 0.0131, 0.01299, 0.01314, 0.01332, 0.0134", \
-            "0.0147, 0.01437, 0.01426, 0.01439, 0.01456, 0.01465", \
-            "0.01789, 0.01755, 0.01742, 0.01753, 0.01769, 0.01778" \
+            "0.01383, 0.01354, 0.01346, 0.01355, 0.01369, 0.01376", \
+            "0.01356, 0.01323, 0.01314, 0.01329, 0.01347, 0.01356", \
+            "0.01342, 0.0131, 0.01299, 0.01314, 0.01332, 0.01341", \
+            "0.01468, 0.01436, 0.01425, 0.01439, 0.01456, 0.01465", \
+            "0.01783, 0.0175, 0.01739, 0.01752, 0.01769, 0.01778" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01765, 0.01761, 0.0176, 0.01782, 0.01798, 0.018", \
-            "0.01761, 0.01739, 0.01742, 0.01764, 0.01775, 0.01774", \
-            "0.01751, 0.01728, 0.0173, 0.01753, 0.01768, 0.01768", \
-            "0.01873, 0.0185, 0.01854, 0.01876, 0.01892, 0.01897", \
-            "0.02184, 0.02162, 0.02167, 0.02193, 0.02211, 0.02218" \
+            "0.01787, 0.01761, 0.0176, 0.01783, 0.01803, 0.01814", \
+            "0.01763, 0.01739, 0.01742, 0.01764, 0.01778, 0.01784", \
+            "0.01751, 0.01728, 0.0173, 0.01753, 0.01769, 0.01776", \
+            "0.01876, 0.01853, 0.01854, 0.01876, 0.01892, 0.01899", \
+            "0.02198, 0.02174, 0.02174, 0.02195, 0.02211, 0.02219" \
           );
         }
       }

@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006325, 0.01337, 0.01346, 0.01367, 0.01379, 0.01383", \
-            "0.01317, 0.01306, 0.01314, 0.01338, 0.01356, 0.01363", \
+            "0.01347, 0.01337, 0.01346, 0.01367, 0.0138, 0.01383", \
+            "0.01318, 0.01306, 0.01314, 0.01338, 0.01356, 0.01363", \
             "0.01304, 0.01292, 0.01299, 0.01321, 0.01339, 0.01346", \
-            "0.01454, 0.01441, 0.01446, 0.01466, 0.01483, 0.0149", \
-            "0.01807, 0.01793, 0.01795, 0.01812, 0.01828, 0.01835" \
+            "0.01451, 0.01438, 0.01444, 0.01466, 0.01483, 0.0149", \
+            "0.01799, 0.01786, 0.0179, 0.01811, 0.01828, 0.01835" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007923, 0.01755, 0.01772, 0.01796, 0.01806, 0.01807", \
-            "0.01732, 0.01728, 0.01748, 0.01774, 0.01784, 0.01782", \
-            "0.01719, 0.01715, 0.01734, 0.01761, 0.01773, 0.01771", \
-            "0.0186, 0.01857, 0.01878, 0.01905, 0.0192, 0.01922", \
-            "0.02202, 0.02199, 0.0222, 0.02253, 0.02272, 0.02277" \
+            "0.01759, 0.01755, 0.01772, 0.01796, 0.01812, 0.01821", \
+            "0.01732, 0.01729, 0.01748, 0.01774, 0.01788, 0.01794", \
+            "0.01719, 0.01715, 0.01734, 0.01761, 0.01775, 0.0178", \
+            "0.01867, 0.01862, 0.0188, 0.01906, 0.0192, 0.01925", \
+            "0.02223, 0.02216, 0.02232, 0.02256, 0.02272, 0.02278" \
           );
         }
       }

@@ -122,9 +122,9 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02094, 0.0192, 0.01623, 0.01476, 0.01423, 0.01408", \
-            "0.02081, 0.01904, 0.01609, 0.01462, 0.01409, 0.01394", \
-            "0.02063, 0.01884, 0.01588, 0.01442, 0.01388, 0.01374", \
+            "0.021, 0.0192, 0.01623, 0.01476, 0.01423, 0.01408", \
+            "0.02084, 0.01906, 0.01609, 0.01462, 0.01409, 0.01394", \
+            "0.02064, 0.01885, 0.01588, 0.01442, 0.01388, 0.01374", \
             "0.02092, 0.01913, 0.01616, 0.01469, 0.01416, 0.01401", \
             "0.02207, 0.02029, 0.01732, 0.01585, 0.01531, 0.01517" \
           );
@@ -133,11 +133,11 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02499, 0.02359, 0.0207, 0.01913, 0.01862, 0.01851", \
-            "0.02488, 0.02329, 0.02045, 0.01888, 0.01839, 0.01826", \
-            "0.02483, 0.0232, 0.02033, 0.01876, 0.01827, 0.01814", \
-            "0.02509, 0.02345, 0.02056, 0.01899, 0.0185, 0.01838", \
-            "0.02603, 0.02439, 0.02151, 0.01995, 0.01947, 0.01935" \
+            "0.02519, 0.02359, 0.02068, 0.01913, 0.01862, 0.01854", \
+            "0.02499, 0.02334, 0.02045, 0.01888, 0.01839, 0.01829", \
+            "0.02486, 0.02322, 0.02033, 0.01876, 0.01827, 0.01816", \
+            "0.02509, 0.02345, 0.02056, 0.01899, 0.0185, 0.01839", \
+            "0.02604, 0.0244, 0.02151, 0.01995, 0.01947, 0.01935" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.000232, -0.00003769, 0.0002927, 0.0004928, 0.0004926, 0.0006666", \
-            "0.001294, 0.001036, 0.0009094, 0.001159, 0.001103, 0.001149", \
-            "0.009562, 0.008954, 0.007768, 0.006755, 0.006804, 0.006903", \
-            "0.03788, 0.03812, 0.03814, 0.03687, 0.03492, 0.03409", \
-            "0.07354, 0.07501, 0.07666, 0.07616, 0.07427, 0.07259" \
+            "-0.000232, -0.0000376, 0.0002928, 0.0004915, 0.000494, 0.0006686", \
+            "0.0006001, 0.0006497, 0.0008737, 0.001159, 0.001104, 0.001151", \
+            "0.006581, 0.006367, 0.006354, 0.006557, 0.006804, 0.006905", \
+            "0.03647, 0.03554, 0.03439, 0.0339, 0.03387, 0.03397", \
+            "0.07778, 0.07655, 0.07429, 0.0726, 0.07179, 0.07157" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01812, 0.01837, 0.01871, 0.01885, 0.01886, 0.01847", \
-            "0.01846, 0.01882, 0.01928, 0.01954, 0.01943, 0.01931", \
-            "0.02152, 0.02178, 0.02329, 0.02481, 0.02505, 0.02501", \
-            "0.04635, 0.04688, 0.04771, 0.04911, 0.05156, 0.05248", \
-            "0.08213, 0.08399, 0.0861, 0.08695, 0.08805, 0.08975" \
+            "0.01812, 0.01837, 0.01871, 0.01886, 0.01894, 0.0187", \
+            "0.0189, 0.01899, 0.01928, 0.01955, 0.01951, 0.01955", \
+            "0.0248, 0.02458, 0.02463, 0.02489, 0.02511, 0.02522", \
+            "0.055, 0.05399, 0.05283, 0.05241, 0.05248, 0.05261", \
+            "0.09672, 0.09539, 0.09309, 0.09144, 0.09076, 0.09064" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002927, 0.003124, 0.00346, 0.003663, 0.003633, 0.003808", \
-            "0.004172, 0.004078, 0.00415, 0.004417, 0.004368, 0.004415", \
-            "0.01178, 0.01134, 0.01072, 0.01035, 0.01051, 0.01061", \
-            "0.04126, 0.04171, 0.04187, 0.04107, 0.04, 0.03962", \
-            "0.07977, 0.08163, 0.08341, 0.08276, 0.08126, 0.08019" \
+            "0.002927, 0.003124, 0.00346, 0.003659, 0.003634, 0.00381", \
+            "0.003859, 0.003908, 0.004137, 0.004418, 0.00437, 0.004417", \
+            "0.01033, 0.01008, 0.01005, 0.01026, 0.01051, 0.01061", \
+            "0.04252, 0.04153, 0.04023, 0.03961, 0.03951, 0.03957", \
+            "0.08673, 0.08546, 0.08307, 0.08112, 0.08011, 0.07971" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01473, 0.01499, 0.01533, 0.01546, 0.01554, 0.01491", \
-            "0.01526, 0.01554, 0.01595, 0.01622, 0.01615, 0.01603", \
-            "0.01948, 0.0196, 0.02074, 0.02192, 0.02215, 0.02211", \
-            "0.04686, 0.04745, 0.04815, 0.04904, 0.05084, 0.0515", \
-            "0.08565, 0.08764, 0.08978, 0.09002, 0.09047, 0.09156" \
+            "0.01473, 0.01499, 0.01533, 0.01547, 0.01562, 0.01515", \
+            "0.01558, 0.01567, 0.01595, 0.01623, 0.01623, 0.01626", \
+            "0.02192, 0.02168, 0.02171, 0.02198, 0.02221, 0.02231", \
+            "0.05441, 0.05341, 0.05208, 0.05152, 0.05153, 0.05166", \
+            "0.09903, 0.09778, 0.0953, 0.0933, 0.09232, 0.09222" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002699, 0.002934, 0.00326, 0.003413, 0.003438, 0.003451", \
-            "0.002421, 0.002664, 0.002995, 0.003412, 0.003225, 0.003261", \
-            "0.00401, 0.004225, 0.004543, 0.004881, 0.006406, 0.006425", \
-            "0.01288, 0.01306, 0.01332, 0.01368, 0.01277, 0.0129", \
-            "0.02508, 0.02524, 0.02551, 0.02539, 0.02663, 0.02664" \
+            "0.002699, 0.002934, 0.00326, 0.003414, 0.00344, 0.003453", \
+            "0.00242, 0.002664, 0.002995, 0.003413, 0.003226, 0.003262", \
+            "0.003972, 0.0042, 0.004538, 0.004881, 0.006407, 0.006426", \
+            "0.01268, 0.01288, 0.0132, 0.01364, 0.01277, 0.0129", \
+            "0.02483, 0.025, 0.02531, 0.02526, 0.0266, 0.02664" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02792, 0.0282, 0.02852, 0.02866, 0.02858, 0.029", \
-            "0.02778, 0.02807, 0.02842, 0.02873, 0.02894, 0.02882", \
-            "0.02939, 0.02968, 0.03005, 0.03017, 0.03044, 0.03038", \
-            "0.03809, 0.03839, 0.03887, 0.03928, 0.03811, 0.03811", \
-            "0.05062, 0.05087, 0.05132, 0.05165, 0.05204, 0.05203" \
+            "0.02792, 0.0282, 0.02852, 0.02868, 0.02866, 0.02922", \
+            "0.02778, 0.02807, 0.02842, 0.02874, 0.02901, 0.02903", \
+            "0.02945, 0.02972, 0.03005, 0.03017, 0.03047, 0.03051", \
+            "0.03852, 0.03877, 0.0391, 0.03932, 0.03811, 0.03813", \
+            "0.05116, 0.05138, 0.05173, 0.05191, 0.05207, 0.052" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01379, 0.01404, 0.01436, 0.01449, 0.0144, 0.0145", \
-            "0.01372, 0.01391, 0.01423, 0.01461, 0.01519, 0.01523", \
-            "0.01792, 0.01818, 0.01872, 0.01905, 0.01934, 0.01939", \
-            "0.04345, 0.04345, 0.04401, 0.04512, 0.04575, 0.04581", \
-            "0.0806, 0.08031, 0.08033, 0.08108, 0.08218, 0.08256" \
+            "0.01379, 0.01404, 0.01436, 0.01449, 0.0144, 0.01451", \
+            "0.01372, 0.01391, 0.01423, 0.01461, 0.0152, 0.01523", \
+            "0.01849, 0.01855, 0.01879, 0.01905, 0.01934, 0.01939", \
+            "0.04558, 0.04542, 0.04543, 0.04562, 0.04578, 0.04581", \
+            "0.08293, 0.08254, 0.08228, 0.08235, 0.0825, 0.08258" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01253, 0.01283, 0.01315, 0.0133, 0.01339, 0.01298", \
-            "0.01243, 0.01266, 0.01301, 0.01324, 0.01466, 0.01468", \
-            "0.01755, 0.01759, 0.01776, 0.01797, 0.01795, 0.01798", \
-            "0.04475, 0.04455, 0.04444, 0.04435, 0.04431, 0.04436", \
-            "0.08155, 0.0811, 0.08082, 0.08073, 0.08061, 0.08057" \
+            "0.01243, 0.01266, 0.01301, 0.01324, 0.01466, 0.01467", \
+            "0.01731, 0.01742, 0.01771, 0.01797, 0.01795, 0.01798", \
+            "0.04394, 0.04379, 0.04388, 0.04413, 0.04429, 0.04436", \
+            "0.08065, 0.08024, 0.08007, 0.08021, 0.08044, 0.08054" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008242, 0.008485, 0.00881, 0.008954, 0.00892, 0.008976", \
-            "0.008069, 0.008287, 0.008614, 0.00901, 0.009208, 0.009245", \
-            "0.01097, 0.0112, 0.01163, 0.01197, 0.01287, 0.01291", \
-            "0.02817, 0.02825, 0.02866, 0.0294, 0.02926, 0.02935", \
-            "0.05284, 0.05277, 0.05292, 0.05323, 0.0544, 0.0546" \
+            "0.008242, 0.008485, 0.00881, 0.008954, 0.008922, 0.008979", \
+            "0.008072, 0.008288, 0.008614, 0.009011, 0.009211, 0.009248", \
+            "0.01123, 0.01138, 0.01166, 0.01197, 0.01287, 0.01291", \
+            "0.02913, 0.02915, 0.02931, 0.02963, 0.02927, 0.02935", \
+            "0.05388, 0.05377, 0.0538, 0.0538, 0.05455, 0.05461" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02023, 0.02052, 0.02083, 0.02098, 0.02099, 0.02099", \
-            "0.02011, 0.02037, 0.02071, 0.02099, 0.0218, 0.02175", \
-            "0.02347, 0.02364, 0.0239, 0.02407, 0.0242, 0.02418", \
-            "0.04142, 0.04147, 0.04165, 0.04181, 0.04121, 0.04124", \
-            "0.06608, 0.06599, 0.06607, 0.06619, 0.06633, 0.0663" \
+            "0.02023, 0.02052, 0.02083, 0.02099, 0.02103, 0.0211", \
+            "0.0201, 0.02037, 0.02071, 0.02099, 0.02183, 0.02185", \
+            "0.02338, 0.02357, 0.02388, 0.02407, 0.02421, 0.02424", \
+            "0.04123, 0.04128, 0.04149, 0.04173, 0.0412, 0.04125", \
+            "0.0659, 0.06581, 0.0659, 0.06606, 0.06625, 0.06627" \
           );
         }
       }

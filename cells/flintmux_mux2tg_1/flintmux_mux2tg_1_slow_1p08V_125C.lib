@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00004675, 0.0001979, 0.0004059, 0.00049, 0.0004195, 0.0004197", \
-            "-0.00005876, -0.00004619, 0.0001164, 0.0002181, 0.0002583, 0.0002699", \
-            "0.001339, 0.0009856, 0.0004533, 0.0004629, 0.0005477, 0.0005824", \
-            "0.006032, 0.005796, 0.005167, 0.003978, 0.003565, 0.003617", \
-            "0.01134, 0.011, 0.01056, 0.009785, 0.008824, 0.008606" \
+            "0.00004321, 0.0001981, 0.0004063, 0.0004907, 0.0004207, 0.0004217", \
+            "-0.0001893, -0.00007675, 0.0001166, 0.0002188, 0.0002596, 0.0002719", \
+            "0.0001283, 0.0001816, 0.0003238, 0.0004629, 0.0005488, 0.0005843", \
+            "0.003333, 0.003253, 0.003281, 0.003416, 0.003544, 0.003619", \
+            "0.008706, 0.008443, 0.008286, 0.008347, 0.008483, 0.008587" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01189, 0.01207, 0.01224, 0.01228, 0.01232, 0.01229", \
-            "0.01171, 0.01184, 0.01203, 0.01205, 0.01206, 0.01201", \
-            "0.01103, 0.01155, 0.01219, 0.01233, 0.01238, 0.01235", \
-            "0.01209, 0.01225, 0.01312, 0.01485, 0.01524, 0.01526", \
-            "0.01732, 0.01731, 0.0176, 0.01878, 0.02016, 0.02035" \
+            "0.01189, 0.01207, 0.01224, 0.01229, 0.01236, 0.01238", \
+            "0.01168, 0.01183, 0.01203, 0.01206, 0.0121, 0.01211", \
+            "0.01192, 0.01199, 0.01217, 0.01233, 0.01241, 0.01244", \
+            "0.015, 0.01491, 0.01495, 0.01511, 0.01526, 0.01534", \
+            "0.02046, 0.0202, 0.02003, 0.0201, 0.02027, 0.02038" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.001936, 0.002089, 0.002303, 0.002381, 0.00247, 0.002468", \
-            "0.001823, 0.001893, 0.002076, 0.002167, 0.002205, 0.002214", \
-            "0.002733, 0.002568, 0.002374, 0.002457, 0.002543, 0.002576", \
-            "0.007004, 0.006844, 0.006529, 0.005973, 0.005827, 0.005894", \
-            "0.01281, 0.0125, 0.01217, 0.01179, 0.01136, 0.0113" \
+            "0.001935, 0.002089, 0.002303, 0.002382, 0.002471, 0.00247", \
+            "0.001767, 0.00188, 0.002077, 0.002167, 0.002207, 0.002216", \
+            "0.002118, 0.00217, 0.002314, 0.002457, 0.002544, 0.002578", \
+            "0.005623, 0.005525, 0.005546, 0.005683, 0.005818, 0.005896", \
+            "0.01151, 0.01121, 0.01101, 0.01105, 0.01119, 0.0113" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009815, 0.01001, 0.01017, 0.0102, 0.01013, 0.0101", \
-            "0.009616, 0.009761, 0.009964, 0.01, 0.01, 0.009961", \
-            "0.009215, 0.009622, 0.01012, 0.01028, 0.01033, 0.01031", \
-            "0.01099, 0.01109, 0.01177, 0.01314, 0.01348, 0.01351", \
-            "0.01683, 0.01675, 0.01691, 0.01781, 0.01888, 0.01905" \
+            "0.009814, 0.01001, 0.01017, 0.01021, 0.01017, 0.0102", \
+            "0.00961, 0.009755, 0.009965, 0.01001, 0.01005, 0.01006", \
+            "0.009878, 0.009946, 0.01013, 0.01029, 0.01037, 0.0104", \
+            "0.01325, 0.01315, 0.01318, 0.01335, 0.0135, 0.01358", \
+            "0.01927, 0.01897, 0.01874, 0.0188, 0.01897, 0.01909" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002298, 0.002453, 0.002654, 0.00272, 0.002813, 0.002817", \
+            "0.002297, 0.002453, 0.002654, 0.00272, 0.002814, 0.002817", \
             "0.001931, 0.002085, 0.002273, 0.002292, 0.002311, 0.002315", \
-            "0.001821, 0.001971, 0.002151, 0.002311, 0.002329, 0.002331", \
-            "0.00273, 0.002852, 0.002997, 0.003246, 0.00325, 0.003269", \
-            "0.004403, 0.004519, 0.004664, 0.004726, 0.004747, 0.004756" \
+            "0.001819, 0.00197, 0.002151, 0.002311, 0.002329, 0.002332", \
+            "0.002661, 0.002798, 0.002979, 0.003245, 0.00325, 0.003269", \
+            "0.004302, 0.00443, 0.004611, 0.004714, 0.004746, 0.004756" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01808, 0.01829, 0.01846, 0.01855, 0.01838, 0.01836", \
-            "0.01778, 0.01796, 0.01813, 0.01819, 0.01817, 0.01812", \
-            "0.01771, 0.01788, 0.01806, 0.01822, 0.01822, 0.01811", \
-            "0.01841, 0.0186, 0.01883, 0.01901, 0.01902, 0.01901", \
-            "0.01995, 0.02013, 0.02039, 0.02044, 0.02047, 0.02065" \
+            "0.01811, 0.01829, 0.01846, 0.01856, 0.01842, 0.01845", \
+            "0.01778, 0.01796, 0.01813, 0.0182, 0.01821, 0.01821", \
+            "0.01771, 0.01788, 0.01806, 0.01823, 0.01824, 0.01818", \
+            "0.0185, 0.01866, 0.01885, 0.019, 0.01903, 0.01905", \
+            "0.0201, 0.02025, 0.02045, 0.02044, 0.02047, 0.02066" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009368, 0.009525, 0.009705, 0.009732, 0.009598, 0.009861", \
-            "0.00888, 0.009029, 0.009225, 0.009362, 0.009385, 0.00939", \
-            "0.008733, 0.008883, 0.009077, 0.00915, 0.009188, 0.00938", \
-            "0.01053, 0.01078, 0.01138, 0.01171, 0.01181, 0.01183", \
-            "0.01559, 0.01571, 0.01614, 0.01669, 0.01688, 0.01693" \
+            "0.009367, 0.009526, 0.009706, 0.009733, 0.009599, 0.009864", \
+            "0.00888, 0.009029, 0.009225, 0.009363, 0.009386, 0.009393", \
+            "0.008778, 0.008894, 0.009077, 0.00915, 0.009189, 0.009383", \
+            "0.01138, 0.01143, 0.01157, 0.01171, 0.01181, 0.01183", \
+            "0.01654, 0.01654, 0.01663, 0.01677, 0.01688, 0.01693" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008701, 0.008898, 0.00908, 0.009163, 0.009113, 0.009122", \
-            "0.008158, 0.008334, 0.008525, 0.008699, 0.008722, 0.00873", \
-            "0.008108, 0.008224, 0.00842, 0.00857, 0.00861, 0.008624", \
-            "0.01107, 0.01106, 0.01106, 0.01111, 0.01118, 0.01121", \
-            "0.01605, 0.01602, 0.01603, 0.01603, 0.01607, 0.01611" \
+            "0.008702, 0.008898, 0.00908, 0.009163, 0.009112, 0.00912", \
+            "0.008158, 0.008334, 0.008525, 0.008699, 0.008721, 0.008728", \
+            "0.008068, 0.008208, 0.00842, 0.00857, 0.008609, 0.008622", \
+            "0.01071, 0.01077, 0.01094, 0.0111, 0.01118, 0.01121", \
+            "0.01567, 0.01567, 0.01579, 0.01596, 0.01606, 0.01611" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005833, 0.005989, 0.00618, 0.006226, 0.006206, 0.006339", \
-            "0.005405, 0.005557, 0.005749, 0.005827, 0.005848, 0.005852", \
-            "0.005277, 0.005427, 0.005614, 0.00573, 0.005758, 0.005856", \
-            "0.006632, 0.006817, 0.007187, 0.007477, 0.007528, 0.00755", \
-            "0.009998, 0.01011, 0.0104, 0.01071, 0.01081, 0.01084" \
+            "0.005832, 0.005989, 0.00618, 0.006227, 0.006206, 0.006341", \
+            "0.005405, 0.005557, 0.005749, 0.005828, 0.005849, 0.005854", \
+            "0.005299, 0.005432, 0.005614, 0.005731, 0.005759, 0.005857", \
+            "0.007022, 0.007116, 0.007273, 0.007476, 0.007529, 0.007551", \
+            "0.01042, 0.01049, 0.01062, 0.01074, 0.01081, 0.01084" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01339, 0.01359, 0.01377, 0.01386, 0.01375, 0.01374", \
-            "0.01297, 0.01315, 0.01333, 0.01345, 0.01345, 0.01343", \
-            "0.01291, 0.01305, 0.01324, 0.0134, 0.01341, 0.01337", \
-            "0.01474, 0.01483, 0.01495, 0.01506, 0.0151, 0.01511", \
-            "0.018, 0.01808, 0.01821, 0.01823, 0.01827, 0.01838" \
+            "0.01341, 0.01359, 0.01377, 0.01386, 0.01377, 0.01378", \
+            "0.01297, 0.01314, 0.01333, 0.01345, 0.01347, 0.01347", \
+            "0.01289, 0.01305, 0.01324, 0.0134, 0.01343, 0.0134", \
+            "0.0146, 0.01472, 0.01489, 0.01505, 0.0151, 0.01513", \
+            "0.01788, 0.01796, 0.01812, 0.0182, 0.01827, 0.01838" \
           );
         }
       }

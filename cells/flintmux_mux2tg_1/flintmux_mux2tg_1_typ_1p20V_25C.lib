@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0001023, 0.00008099, 0.0003496, 0.0005366, 0.0004715, 0.001291", \
-            "0.0001521, 0.00004588, 0.0001372, 0.0003778, 0.0006328, 0.0006591", \
-            "0.003219, 0.002809, 0.001906, 0.001566, 0.001705, 0.001769", \
-            "0.0141, 0.01369, 0.01306, 0.01177, 0.01064, 0.01054", \
-            "0.02793, 0.02738, 0.02657, 0.02571, 0.02441, 0.02362" \
+            "-0.0001025, 0.00008102, 0.0003497, 0.0005372, 0.0004724, 0.001292", \
+            "-0.0002064, -0.00009701, 0.0001342, 0.0003783, 0.0006338, 0.0006604", \
+            "0.001213, 0.001221, 0.001357, 0.001547, 0.001706, 0.00177", \
+            "0.01065, 0.01032, 0.01013, 0.01022, 0.0104, 0.01053", \
+            "0.02481, 0.02414, 0.02342, 0.02319, 0.02328, 0.02343" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01475, 0.01498, 0.01522, 0.01527, 0.01526, 0.01577", \
-            "0.01457, 0.0148, 0.01505, 0.01522, 0.01534, 0.01526", \
-            "0.01394, 0.01452, 0.01591, 0.01639, 0.01648, 0.01645", \
-            "0.02124, 0.02117, 0.02166, 0.02361, 0.02528, 0.02539", \
-            "0.03524, 0.03499, 0.03487, 0.03556, 0.03752, 0.03862" \
+            "0.01475, 0.01498, 0.01522, 0.01529, 0.01533, 0.01593", \
+            "0.01463, 0.01478, 0.01505, 0.01523, 0.01541, 0.01542", \
+            "0.01595, 0.01598, 0.01616, 0.01639, 0.01654, 0.0166", \
+            "0.02554, 0.02518, 0.025, 0.02513, 0.02536, 0.0255", \
+            "0.04009, 0.0394, 0.03865, 0.03841, 0.03851, 0.03866" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002371, 0.002556, 0.002831, 0.003001, 0.002871, 0.003758", \
-            "0.00249, 0.002501, 0.002676, 0.00291, 0.003139, 0.003162", \
-            "0.004873, 0.004653, 0.004273, 0.004218, 0.004368, 0.004434", \
-            "0.01584, 0.01548, 0.01507, 0.01443, 0.01395, 0.01397", \
-            "0.03087, 0.03035, 0.02957, 0.02894, 0.02829, 0.02795" \
+            "0.002371, 0.002556, 0.002831, 0.003002, 0.002872, 0.003759", \
+            "0.002331, 0.002441, 0.002675, 0.002911, 0.00314, 0.003164", \
+            "0.003871, 0.003874, 0.004014, 0.00421, 0.004369, 0.004435", \
+            "0.01421, 0.01382, 0.01358, 0.01366, 0.01386, 0.01397", \
+            "0.02959, 0.02887, 0.02802, 0.02769, 0.02773, 0.02786" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01207, 0.0123, 0.01255, 0.0126, 0.01266, 0.01306", \
-            "0.01192, 0.01212, 0.0124, 0.01256, 0.0127, 0.01261", \
-            "0.0119, 0.01235, 0.01342, 0.01383, 0.01393, 0.01389", \
-            "0.02058, 0.02044, 0.02074, 0.02222, 0.02353, 0.02364", \
-            "0.03592, 0.03561, 0.03528, 0.03567, 0.03711, 0.03793" \
+            "0.01207, 0.0123, 0.01255, 0.01261, 0.01273, 0.01322", \
+            "0.01197, 0.01212, 0.0124, 0.01258, 0.01277, 0.01277", \
+            "0.0134, 0.01342, 0.0136, 0.01383, 0.01399, 0.01405", \
+            "0.0239, 0.0235, 0.02326, 0.02337, 0.02358, 0.02375", \
+            "0.03971, 0.03899, 0.03811, 0.03777, 0.03784, 0.03799" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002521, 0.002718, 0.002977, 0.003136, 0.00303, 0.002991", \
-            "0.002098, 0.002297, 0.002554, 0.002475, 0.002216, 0.002218", \
-            "0.002271, 0.002457, 0.002702, 0.002618, 0.003346, 0.003352", \
-            "0.005075, 0.005229, 0.00543, 0.005539, 0.005877, 0.005912", \
-            "0.009262, 0.009407, 0.009618, 0.009676, 0.01002, 0.01008" \
+            "0.002521, 0.002718, 0.002977, 0.003137, 0.003031, 0.002992", \
+            "0.002098, 0.002297, 0.002555, 0.002476, 0.002217, 0.002219", \
+            "0.002258, 0.002451, 0.002702, 0.002618, 0.003346, 0.003353", \
+            "0.004954, 0.005126, 0.005376, 0.005531, 0.005878, 0.005912", \
+            "0.009103, 0.009261, 0.009509, 0.009625, 0.01001, 0.01008" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02262, 0.02286, 0.02309, 0.02316, 0.02314, 0.02278", \
-            "0.02229, 0.02252, 0.02276, 0.02272, 0.02286, 0.02277", \
-            "0.0225, 0.02274, 0.02298, 0.02313, 0.02371, 0.02364", \
-            "0.02509, 0.02534, 0.0257, 0.02596, 0.02632, 0.0254", \
-            "0.02931, 0.02954, 0.0299, 0.03028, 0.03066, 0.03068" \
+            "0.02262, 0.02286, 0.02309, 0.02318, 0.02321, 0.02294", \
+            "0.02229, 0.02252, 0.02276, 0.02273, 0.02292, 0.02292", \
+            "0.02251, 0.02274, 0.02298, 0.02313, 0.02374, 0.02375", \
+            "0.02531, 0.02552, 0.02577, 0.02596, 0.02632, 0.02544", \
+            "0.02962, 0.02982, 0.03008, 0.03031, 0.03065, 0.03069" \
           );
         }
       }
@@ -423,10 +423,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01143, 0.01164, 0.0119, 0.01196, 0.01191, 0.0126", \
-            "0.0109, 0.01108, 0.01134, 0.01171, 0.01109, 0.01106", \
-            "0.01143, 0.01166, 0.01198, 0.01215, 0.01204, 0.01206", \
-            "0.01885, 0.01906, 0.0198, 0.02059, 0.02084, 0.02086", \
-            "0.03217, 0.03221, 0.03261, 0.03347, 0.03404, 0.03416" \
+            "0.01091, 0.01108, 0.01134, 0.01171, 0.01109, 0.01106", \
+            "0.01164, 0.01175, 0.01198, 0.01215, 0.01204, 0.01206", \
+            "0.02034, 0.02035, 0.02048, 0.02067, 0.02084, 0.02086", \
+            "0.03379, 0.03371, 0.03376, 0.03391, 0.03407, 0.03416" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01051, 0.01076, 0.01099, 0.01118, 0.01101, 0.01139", \
-            "0.009896, 0.01011, 0.01038, 0.01046, 0.01013, 0.01014", \
-            "0.0108, 0.0109, 0.01111, 0.01129, 0.01131, 0.01133", \
-            "0.01965, 0.01961, 0.0196, 0.0196, 0.01966, 0.01971", \
-            "0.03259, 0.03249, 0.03247, 0.03246, 0.03245, 0.03249" \
+            "0.009895, 0.01011, 0.01038, 0.01046, 0.01013, 0.01014", \
+            "0.01068, 0.01084, 0.01111, 0.01129, 0.01131, 0.01133", \
+            "0.01911, 0.01914, 0.01932, 0.01954, 0.01966, 0.01971", \
+            "0.03202, 0.03195, 0.03204, 0.03226, 0.03242, 0.03249" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006976, 0.007179, 0.007438, 0.007548, 0.007469, 0.007795", \
-            "0.006501, 0.006691, 0.006947, 0.007092, 0.006651, 0.006641", \
-            "0.006852, 0.00706, 0.007342, 0.007385, 0.007691, 0.007706", \
-            "0.01196, 0.01214, 0.01262, 0.01307, 0.01336, 0.01338", \
-            "0.02072, 0.02081, 0.02111, 0.02157, 0.02203, 0.02212" \
+            "0.006976, 0.007179, 0.007438, 0.007548, 0.00747, 0.007796", \
+            "0.006501, 0.006691, 0.006947, 0.007092, 0.006652, 0.006642", \
+            "0.006947, 0.007102, 0.007343, 0.007385, 0.007691, 0.007707", \
+            "0.01265, 0.01274, 0.01293, 0.0131, 0.01336, 0.01338", \
+            "0.02144, 0.02148, 0.02163, 0.02177, 0.02204, 0.02212" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01657, 0.01681, 0.01704, 0.01717, 0.01708, 0.01709", \
-            "0.01609, 0.01632, 0.01657, 0.01659, 0.0165, 0.01645", \
-            "0.01665, 0.01682, 0.01705, 0.01721, 0.01751, 0.01749", \
-            "0.02237, 0.02248, 0.02265, 0.02278, 0.02299, 0.02256", \
-            "0.03095, 0.03101, 0.03119, 0.03137, 0.03155, 0.03159" \
+            "0.01657, 0.01681, 0.01704, 0.01718, 0.01711, 0.01716", \
+            "0.01609, 0.01632, 0.01657, 0.0166, 0.01652, 0.01653", \
+            "0.0166, 0.01679, 0.01704, 0.01721, 0.01753, 0.01754", \
+            "0.02221, 0.02233, 0.02255, 0.02275, 0.02299, 0.02257", \
+            "0.03082, 0.03088, 0.03106, 0.03129, 0.03154, 0.03159" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.005116, 0.005419, 0.006068, 0.006492, 0.006777, 0.006667", \
-            "0.006504, 0.006158, 0.006186, 0.006657, 0.006941, 0.007031", \
-            "0.01506, 0.01374, 0.01227, 0.01134, 0.01151, 0.01168", \
-            "0.04784, 0.04609, 0.04353, 0.04118, 0.03887, 0.03798", \
-            "0.09011, 0.08874, 0.08556, 0.08208, 0.07891, 0.07668" \
+            "0.005116, 0.005419, 0.006068, 0.006493, 0.00678, 0.00667", \
+            "0.005917, 0.005837, 0.006159, 0.006658, 0.006944, 0.007035", \
+            "0.01226, 0.01136, 0.01097, 0.01118, 0.01151, 0.01168", \
+            "0.04556, 0.04293, 0.03971, 0.03825, 0.03786, 0.03787", \
+            "0.0917, 0.08845, 0.08262, 0.07855, 0.07644, 0.07567" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02347, 0.02389, 0.0246, 0.02495, 0.02504, 0.02516", \
-            "0.02389, 0.02409, 0.02471, 0.02519, 0.0254, 0.02522", \
-            "0.02752, 0.02703, 0.02808, 0.02955, 0.02985, 0.02975", \
-            "0.05628, 0.05488, 0.05302, 0.05332, 0.05547, 0.05624", \
-            "0.09858, 0.09757, 0.09482, 0.09258, 0.09244, 0.09368" \
+            "0.02347, 0.02389, 0.0246, 0.02498, 0.02521, 0.02561", \
+            "0.02426, 0.02424, 0.0247, 0.02522, 0.02558, 0.02568", \
+            "0.03059, 0.02959, 0.02929, 0.02957, 0.02998, 0.03016", \
+            "0.06396, 0.06133, 0.05792, 0.05656, 0.05639, 0.05651", \
+            "0.1103, 0.1072, 0.1011, 0.09686, 0.09513, 0.09459" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008382, 0.008687, 0.009351, 0.009779, 0.01005, 0.01174", \
-            "0.009514, 0.009299, 0.009491, 0.009981, 0.01024, 0.01033", \
-            "0.01752, 0.01633, 0.01535, 0.015, 0.01528, 0.01546", \
-            "0.05225, 0.05077, 0.0482, 0.04615, 0.04465, 0.04416", \
-            "0.09868, 0.09785, 0.09473, 0.0907, 0.08759, 0.08581" \
+            "0.008382, 0.008687, 0.009351, 0.00978, 0.01005, 0.01174", \
+            "0.009258, 0.009163, 0.009481, 0.009982, 0.01024, 0.01033", \
+            "0.01618, 0.0152, 0.01476, 0.01494, 0.01529, 0.01547", \
+            "0.05279, 0.05011, 0.04653, 0.04474, 0.04418, 0.04411", \
+            "0.1032, 0.09999, 0.09388, 0.08908, 0.08648, 0.08543" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02005, 0.02048, 0.02121, 0.02155, 0.02167, 0.02156", \
-            "0.02058, 0.02072, 0.02131, 0.0218, 0.02205, 0.02186", \
-            "0.02534, 0.02469, 0.02538, 0.02655, 0.02684, 0.02676", \
-            "0.05757, 0.05627, 0.05412, 0.05376, 0.05522, 0.05571", \
-            "0.1041, 0.1035, 0.1007, 0.09739, 0.09631, 0.0968" \
+            "0.02005, 0.02048, 0.02121, 0.02158, 0.02184, 0.02201", \
+            "0.02088, 0.02084, 0.02131, 0.02182, 0.02221, 0.02232", \
+            "0.02773, 0.02666, 0.02627, 0.02659, 0.02697, 0.02716", \
+            "0.0644, 0.06173, 0.05794, 0.05624, 0.05591, 0.05599", \
+            "0.1151, 0.1119, 0.1056, 0.1006, 0.09819, 0.09727" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008091, 0.008491, 0.009169, 0.009559, 0.009574, 0.009724", \
-            "0.007798, 0.008209, 0.008881, 0.009379, 0.009132, 0.00922", \
-            "0.009355, 0.009729, 0.01037, 0.01089, 0.01233, 0.01236", \
-            "0.01818, 0.01848, 0.01905, 0.01957, 0.01811, 0.01826", \
-            "0.03036, 0.03063, 0.0312, 0.03142, 0.03218, 0.03239" \
+            "0.008091, 0.008491, 0.00917, 0.009561, 0.009576, 0.009728", \
+            "0.007798, 0.008209, 0.008881, 0.00938, 0.009134, 0.009223", \
+            "0.009323, 0.00971, 0.01036, 0.01089, 0.01233, 0.01237", \
+            "0.01799, 0.01831, 0.01894, 0.01953, 0.01811, 0.01826", \
+            "0.03012, 0.0304, 0.031, 0.03131, 0.03215, 0.03246" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03328, 0.03379, 0.03449, 0.03482, 0.03476, 0.03527", \
-            "0.03313, 0.03364, 0.03435, 0.03469, 0.03448, 0.03426", \
-            "0.03472, 0.03522, 0.03596, 0.03639, 0.03599, 0.03584", \
-            "0.04339, 0.04387, 0.04471, 0.04531, 0.04431, 0.04428", \
-            "0.05588, 0.0563, 0.05709, 0.05771, 0.05752, 0.05752" \
+            "0.03328, 0.03379, 0.03449, 0.03485, 0.03492, 0.03572", \
+            "0.03313, 0.03364, 0.03435, 0.0347, 0.03462, 0.03467", \
+            "0.03477, 0.03525, 0.03597, 0.03639, 0.03604, 0.0361", \
+            "0.0438, 0.04423, 0.04492, 0.04535, 0.0443, 0.04432", \
+            "0.05641, 0.0568, 0.0575, 0.05794, 0.05755, 0.05755" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01935, 0.01977, 0.02045, 0.02078, 0.02085, 0.02111", \
-            "0.01923, 0.01953, 0.02017, 0.02057, 0.02113, 0.0212", \
-            "0.02347, 0.02365, 0.02429, 0.02486, 0.0258, 0.02587", \
-            "0.0493, 0.04875, 0.04902, 0.05014, 0.05096, 0.05115", \
-            "0.08728, 0.08601, 0.08535, 0.08586, 0.08692, 0.08745" \
+            "0.01935, 0.01977, 0.02045, 0.02078, 0.02085, 0.02112", \
+            "0.01923, 0.01953, 0.02017, 0.02057, 0.02113, 0.02121", \
+            "0.02397, 0.02397, 0.02435, 0.02486, 0.0258, 0.02587", \
+            "0.05135, 0.05065, 0.05039, 0.0506, 0.05098, 0.05115", \
+            "0.08953, 0.08816, 0.08722, 0.08709, 0.08721, 0.08748" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01782, 0.01835, 0.01907, 0.01943, 0.01967, 0.02001", \
-            "0.01765, 0.01804, 0.01876, 0.01929, 0.01991, 0.01998", \
-            "0.02273, 0.02273, 0.02313, 0.02359, 0.02407, 0.02415", \
-            "0.05031, 0.04948, 0.04915, 0.04918, 0.04932, 0.04944", \
-            "0.08789, 0.08639, 0.08542, 0.08523, 0.0852, 0.08523" \
+            "0.01764, 0.01804, 0.01876, 0.01929, 0.01991, 0.01998", \
+            "0.02252, 0.02258, 0.02309, 0.02359, 0.02407, 0.02415", \
+            "0.04952, 0.04876, 0.04861, 0.04897, 0.04929, 0.04943", \
+            "0.08703, 0.08557, 0.08469, 0.08473, 0.08504, 0.0852" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01372, 0.01413, 0.01481, 0.01517, 0.01521, 0.01542", \
-            "0.01351, 0.01387, 0.01453, 0.01497, 0.01513, 0.01521", \
-            "0.01641, 0.01669, 0.01733, 0.01787, 0.01906, 0.01912", \
-            "0.03374, 0.03362, 0.03404, 0.03485, 0.03453, 0.03471", \
-            "0.05882, 0.05832, 0.05827, 0.05864, 0.05955, 0.05992" \
+            "0.01372, 0.01413, 0.01481, 0.01517, 0.01521, 0.01543", \
+            "0.01352, 0.01387, 0.01453, 0.01497, 0.01513, 0.01522", \
+            "0.01664, 0.01684, 0.01735, 0.01787, 0.01906, 0.01912", \
+            "0.03467, 0.03448, 0.03466, 0.03507, 0.03454, 0.03471", \
+            "0.05982, 0.05928, 0.05911, 0.0592, 0.05968, 0.05997" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02555, 0.02607, 0.02678, 0.02712, 0.02721, 0.02764", \
-            "0.02539, 0.02584, 0.02655, 0.02699, 0.0272, 0.02712", \
-            "0.02873, 0.02898, 0.02955, 0.02999, 0.03003, 0.02999", \
-            "0.04685, 0.04668, 0.04693, 0.04724, 0.04681, 0.04686", \
-            "0.07189, 0.07135, 0.07125, 0.07147, 0.07136, 0.07138" \
+            "0.02555, 0.02607, 0.02678, 0.02714, 0.02729, 0.02786", \
+            "0.02539, 0.02584, 0.02655, 0.027, 0.02727, 0.02733", \
+            "0.02864, 0.02891, 0.02953, 0.02999, 0.03006, 0.03013", \
+            "0.04666, 0.04649, 0.04677, 0.04716, 0.0468, 0.04688", \
+            "0.07172, 0.07118, 0.07109, 0.07134, 0.0713, 0.07138" \
           );
         }
       }

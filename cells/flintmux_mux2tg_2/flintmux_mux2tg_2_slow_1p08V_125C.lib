@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.003292, 0.003578, 0.004006, 0.004204, 0.004375, 0.004388", \
-            "0.003104, 0.003229, 0.003582, 0.003896, 0.004006, 0.004041", \
-            "0.004353, 0.004034, 0.003688, 0.003845, 0.004026, 0.004103", \
-            "0.009221, 0.008658, 0.007905, 0.006806, 0.006498, 0.006617", \
-            "0.01504, 0.01403, 0.01312, 0.01227, 0.01139, 0.01124" \
+            "0.003284, 0.003579, 0.004007, 0.004206, 0.004377, 0.004392", \
+            "0.003001, 0.003205, 0.003583, 0.003897, 0.004009, 0.004045", \
+            "0.003267, 0.003321, 0.00357, 0.003846, 0.004028, 0.004107", \
+            "0.006585, 0.006199, 0.006096, 0.006263, 0.00648, 0.00662", \
+            "0.01243, 0.01153, 0.01094, 0.0109, 0.01106, 0.01122" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01509, 0.01552, 0.01594, 0.01605, 0.01617, 0.01604", \
-            "0.01491, 0.01518, 0.0156, 0.0158, 0.01583, 0.01575", \
-            "0.01436, 0.01486, 0.01554, 0.01583, 0.01595, 0.01591", \
-            "0.01552, 0.01536, 0.01607, 0.01776, 0.01821, 0.01824", \
-            "0.0212, 0.02055, 0.02037, 0.02138, 0.02273, 0.02293" \
+            "0.01515, 0.01551, 0.01594, 0.01608, 0.01625, 0.01622", \
+            "0.01491, 0.01517, 0.01561, 0.01582, 0.01591, 0.01595", \
+            "0.01513, 0.0152, 0.01552, 0.01585, 0.01602, 0.0161", \
+            "0.01831, 0.0179, 0.01779, 0.018, 0.01825, 0.0184", \
+            "0.02418, 0.0233, 0.02264, 0.02261, 0.02282, 0.023" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.00526, 0.005556, 0.006001, 0.006192, 0.00638, 0.006387", \
-            "0.005067, 0.005236, 0.00561, 0.005918, 0.006025, 0.006057", \
-            "0.005843, 0.005692, 0.005657, 0.005886, 0.00607, 0.006145", \
-            "0.01031, 0.009792, 0.009323, 0.008835, 0.008798, 0.008933", \
-            "0.01681, 0.0158, 0.01493, 0.01444, 0.01407, 0.01409" \
+            "0.005261, 0.005557, 0.006002, 0.006193, 0.006383, 0.006391", \
+            "0.005022, 0.005227, 0.00561, 0.005919, 0.006027, 0.006061", \
+            "0.005312, 0.005359, 0.005605, 0.005887, 0.006072, 0.006149", \
+            "0.008989, 0.008549, 0.008406, 0.008569, 0.008791, 0.008937", \
+            "0.01555, 0.01457, 0.01385, 0.01376, 0.01394, 0.01408" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01303, 0.01345, 0.01389, 0.014, 0.01407, 0.01395", \
-            "0.0128, 0.01307, 0.01351, 0.0137, 0.01373, 0.01365", \
-            "0.01245, 0.01282, 0.01343, 0.01374, 0.01386, 0.01383", \
-            "0.01432, 0.01409, 0.01459, 0.01597, 0.01638, 0.01642", \
-            "0.02083, 0.02007, 0.0197, 0.02042, 0.02148, 0.02168" \
+            "0.01307, 0.01345, 0.01389, 0.01402, 0.01414, 0.01414", \
+            "0.0128, 0.01307, 0.01351, 0.01372, 0.01381, 0.01384", \
+            "0.01305, 0.01311, 0.01343, 0.01376, 0.01394, 0.01401", \
+            "0.01657, 0.01612, 0.01596, 0.01617, 0.01642, 0.01657", \
+            "0.0232, 0.02224, 0.02145, 0.02135, 0.02152, 0.02175" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.005514, 0.005858, 0.006273, 0.006458, 0.00647, 0.006488", \
-            "0.00519, 0.005487, 0.005894, 0.006117, 0.00617, 0.006184", \
-            "0.005072, 0.005365, 0.005774, 0.00592, 0.005991, 0.006012", \
-            "0.005958, 0.006214, 0.006574, 0.006827, 0.006814, 0.006886", \
-            "0.007616, 0.007856, 0.008199, 0.00827, 0.008369, 0.008392" \
+            "0.005559, 0.005858, 0.006274, 0.006459, 0.006472, 0.00649", \
+            "0.00519, 0.005487, 0.005894, 0.006117, 0.006171, 0.006186", \
+            "0.005071, 0.005364, 0.005774, 0.005921, 0.005992, 0.006014", \
+            "0.005895, 0.006166, 0.006557, 0.006826, 0.006814, 0.006888", \
+            "0.007519, 0.007771, 0.008149, 0.008259, 0.008369, 0.008394" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02069, 0.02175, 0.02216, 0.02233, 0.02225, 0.02213", \
-            "0.02106, 0.02142, 0.02184, 0.02209, 0.02209, 0.02199", \
-            "0.02098, 0.02134, 0.02176, 0.02192, 0.02194, 0.0219", \
-            "0.02168, 0.02204, 0.02251, 0.02268, 0.02278, 0.0227", \
-            "0.02321, 0.02355, 0.02403, 0.02429, 0.02437, 0.02435" \
+            "0.02139, 0.02175, 0.02216, 0.02236, 0.02233, 0.02231", \
+            "0.02106, 0.02142, 0.02184, 0.02211, 0.02216, 0.02218", \
+            "0.02098, 0.02134, 0.02176, 0.02192, 0.02199, 0.02205", \
+            "0.02176, 0.02209, 0.02251, 0.02268, 0.02279, 0.02276", \
+            "0.02335, 0.02366, 0.02408, 0.02429, 0.02437, 0.02436" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0127, 0.01305, 0.01348, 0.01357, 0.01377, 0.01374", \
-            "0.01225, 0.01253, 0.01293, 0.01298, 0.01306, 0.01304", \
-            "0.01207, 0.01231, 0.0127, 0.01287, 0.01297, 0.01299", \
-            "0.01385, 0.0141, 0.01476, 0.01524, 0.0154, 0.01551", \
-            "0.01891, 0.01893, 0.01936, 0.01999, 0.02028, 0.02038" \
+            "0.01274, 0.01305, 0.01348, 0.01358, 0.01378, 0.01374", \
+            "0.01225, 0.01253, 0.01294, 0.01298, 0.01306, 0.01304", \
+            "0.0121, 0.01232, 0.0127, 0.01287, 0.01297, 0.01299", \
+            "0.01464, 0.0147, 0.01493, 0.01524, 0.0154, 0.01551", \
+            "0.01979, 0.01971, 0.01982, 0.02007, 0.02028, 0.02039" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01188, 0.01232, 0.01275, 0.01295, 0.01297, 0.01298", \
+            "0.01193, 0.01232, 0.01275, 0.01295, 0.01296, 0.01298", \
             "0.01138, 0.01173, 0.01216, 0.01233, 0.01238, 0.0124", \
-            "0.01128, 0.01153, 0.01194, 0.0122, 0.01229, 0.01233", \
-            "0.01419, 0.01419, 0.01434, 0.01456, 0.01474, 0.01481", \
-            "0.01919, 0.01906, 0.01911, 0.01925, 0.0194, 0.0195" \
+            "0.01125, 0.01151, 0.01194, 0.0122, 0.01229, 0.01233", \
+            "0.01385, 0.01392, 0.01423, 0.01456, 0.01473, 0.01481", \
+            "0.01883, 0.01873, 0.01888, 0.01918, 0.0194, 0.0195" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.009108, 0.009454, 0.009875, 0.01002, 0.01012, 0.01011", \
-            "0.008718, 0.009011, 0.009414, 0.009547, 0.009615, 0.00961", \
-            "0.00857, 0.008838, 0.009235, 0.009393, 0.009478, 0.009499", \
-            "0.009904, 0.01016, 0.01067, 0.01103, 0.01111, 0.0112", \
-            "0.01326, 0.01339, 0.01378, 0.01413, 0.01432, 0.01439" \
+            "0.009149, 0.009455, 0.009875, 0.01002, 0.01012, 0.01012", \
+            "0.008718, 0.009011, 0.009414, 0.009547, 0.009617, 0.009614", \
+            "0.008585, 0.008841, 0.009235, 0.009394, 0.00948, 0.009502", \
+            "0.01027, 0.01043, 0.01075, 0.01103, 0.01111, 0.0112", \
+            "0.01366, 0.01374, 0.01398, 0.01416, 0.01432, 0.01439" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01628, 0.01704, 0.01745, 0.01764, 0.01761, 0.01756", \
-            "0.01622, 0.01657, 0.017, 0.01721, 0.01723, 0.0172", \
-            "0.01613, 0.01643, 0.01685, 0.01706, 0.01712, 0.01712", \
-            "0.01794, 0.01812, 0.01842, 0.01862, 0.01876, 0.01875", \
-            "0.0212, 0.0213, 0.02157, 0.02177, 0.02188, 0.02192" \
+            "0.01666, 0.01703, 0.01745, 0.01765, 0.01765, 0.01765", \
+            "0.01622, 0.01657, 0.017, 0.01722, 0.01727, 0.01729", \
+            "0.01612, 0.01643, 0.01685, 0.01706, 0.01714, 0.01719", \
+            "0.01781, 0.01801, 0.01837, 0.01862, 0.01876, 0.01879", \
+            "0.02109, 0.0212, 0.02148, 0.02174, 0.02188, 0.02193" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.004074, 0.004408, 0.004958, 0.005314, 0.005403, 0.006276", \
-            "0.00419, 0.004178, 0.004495, 0.00488, 0.005269, 0.005333", \
-            "0.007116, 0.006567, 0.005797, 0.005661, 0.005901, 0.006038", \
-            "0.01884, 0.01758, 0.01638, 0.01498, 0.01393, 0.01391", \
-            "0.03438, 0.03246, 0.03022, 0.02881, 0.02739, 0.02663" \
+            "0.004074, 0.004408, 0.004959, 0.005315, 0.005404, 0.006278", \
+            "0.003897, 0.004061, 0.004492, 0.004881, 0.005271, 0.005335", \
+            "0.005281, 0.005136, 0.005288, 0.005643, 0.005902, 0.00604", \
+            "0.0154, 0.01424, 0.01351, 0.01348, 0.01374, 0.0139", \
+            "0.03111, 0.02917, 0.02711, 0.02635, 0.02629, 0.02644" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01895, 0.01938, 0.01995, 0.02012, 0.0202, 0.0204", \
-            "0.01871, 0.01902, 0.01954, 0.01984, 0.01995, 0.01981", \
-            "0.01834, 0.01874, 0.02001, 0.02062, 0.02078, 0.02072", \
-            "0.0262, 0.02525, 0.02512, 0.02693, 0.02859, 0.0287", \
-            "0.04186, 0.04026, 0.03862, 0.03871, 0.04052, 0.04157" \
+            "0.01895, 0.01938, 0.01995, 0.02015, 0.02033, 0.02072", \
+            "0.01877, 0.01901, 0.01954, 0.01987, 0.02009, 0.02015", \
+            "0.02011, 0.01997, 0.02022, 0.02062, 0.0209, 0.02103", \
+            "0.03033, 0.02913, 0.02834, 0.02838, 0.02863, 0.02892", \
+            "0.04639, 0.04447, 0.04227, 0.04148, 0.04147, 0.04165" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006647, 0.006983, 0.007547, 0.0079, 0.007973, 0.00862", \
-            "0.006638, 0.006721, 0.007107, 0.007502, 0.007854, 0.007912", \
-            "0.008901, 0.008522, 0.008203, 0.008337, 0.008601, 0.008739", \
-            "0.02093, 0.01967, 0.01858, 0.01782, 0.01742, 0.01752", \
-            "0.0382, 0.03631, 0.03391, 0.0326, 0.03177, 0.03144" \
+            "0.006646, 0.006983, 0.007548, 0.007901, 0.007975, 0.008622", \
+            "0.00651, 0.006671, 0.007107, 0.007503, 0.007856, 0.007914", \
+            "0.008006, 0.007836, 0.007976, 0.00833, 0.008602, 0.008741", \
+            "0.01932, 0.01806, 0.01718, 0.0171, 0.01733, 0.01751", \
+            "0.03681, 0.0348, 0.03244, 0.03142, 0.03124, 0.03135" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01624, 0.0167, 0.01728, 0.01746, 0.01756, 0.01781", \
-            "0.016, 0.0163, 0.01684, 0.01715, 0.01729, 0.01715", \
-            "0.0161, 0.01637, 0.0174, 0.01796, 0.01814, 0.01808", \
-            "0.02563, 0.02458, 0.02416, 0.02553, 0.02685, 0.02697", \
-            "0.04318, 0.04153, 0.03952, 0.03919, 0.04043, 0.04121" \
+            "0.01624, 0.0167, 0.01728, 0.01749, 0.01768, 0.01813", \
+            "0.01607, 0.01631, 0.01684, 0.01718, 0.01743, 0.01749", \
+            "0.01751, 0.01734, 0.01757, 0.01798, 0.01825, 0.01838", \
+            "0.02892, 0.02762, 0.02665, 0.02661, 0.02693, 0.02719", \
+            "0.04679, 0.04481, 0.04228, 0.04125, 0.04114, 0.04131" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006734, 0.007101, 0.007649, 0.007973, 0.007858, 0.007359", \
-            "0.006305, 0.006674, 0.007218, 0.007505, 0.008255, 0.008272", \
-            "0.006462, 0.006816, 0.00735, 0.007622, 0.008745, 0.008792", \
-            "0.009231, 0.009536, 0.01001, 0.01012, 0.01108, 0.01105", \
-            "0.0134, 0.01368, 0.01414, 0.01428, 0.01427, 0.01428" \
+            "0.006734, 0.007101, 0.007649, 0.007974, 0.007859, 0.007361", \
+            "0.006305, 0.006674, 0.00722, 0.007506, 0.008257, 0.008274", \
+            "0.006453, 0.006811, 0.007349, 0.007622, 0.008746, 0.008793", \
+            "0.009117, 0.009441, 0.009951, 0.01011, 0.01108, 0.01105", \
+            "0.01325, 0.01354, 0.01404, 0.01424, 0.01427, 0.01428" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02683, 0.0273, 0.02784, 0.02806, 0.02787, 0.0276", \
-            "0.0265, 0.02696, 0.02751, 0.02759, 0.02792, 0.02774", \
-            "0.02671, 0.02716, 0.02772, 0.02788, 0.0282, 0.02809", \
-            "0.02928, 0.02973, 0.03039, 0.03074, 0.03083, 0.03088", \
-            "0.03348, 0.03389, 0.03454, 0.03498, 0.03543, 0.03546" \
+            "0.02684, 0.02729, 0.02785, 0.02809, 0.02799, 0.02792", \
+            "0.0265, 0.02696, 0.02751, 0.02761, 0.02803, 0.02804", \
+            "0.02672, 0.02716, 0.02772, 0.02788, 0.02826, 0.02832", \
+            "0.02949, 0.02989, 0.03045, 0.03074, 0.03084, 0.03094", \
+            "0.03378, 0.03416, 0.03471, 0.03502, 0.03544, 0.03547" \
           );
         }
       }
@@ -423,10 +423,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01579, 0.01617, 0.01672, 0.01693, 0.01708, 0.0176", \
-            "0.01523, 0.01556, 0.01609, 0.01642, 0.01641, 0.01641", \
-            "0.01573, 0.01602, 0.01654, 0.01699, 0.01704, 0.01709", \
-            "0.02314, 0.02322, 0.02397, 0.02486, 0.02517, 0.02536", \
-            "0.03658, 0.0363, 0.03655, 0.03743, 0.0381, 0.0383" \
+            "0.01523, 0.01556, 0.01609, 0.01642, 0.01642, 0.01641", \
+            "0.0159, 0.01609, 0.01654, 0.01699, 0.01704, 0.01709", \
+            "0.02456, 0.02445, 0.02461, 0.02494, 0.02517, 0.02536", \
+            "0.03813, 0.03772, 0.03764, 0.03786, 0.03812, 0.0383" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           values ( \
             "0.01466, 0.01515, 0.01571, 0.01604, 0.01593, 0.01626", \
             "0.01402, 0.01443, 0.01501, 0.01536, 0.0152, 0.01523", \
-            "0.01484, 0.01506, 0.01555, 0.0159, 0.01599, 0.01605", \
-            "0.02369, 0.02353, 0.0236, 0.0238, 0.02402, 0.02413", \
-            "0.03677, 0.0363, 0.03618, 0.0363, 0.03643, 0.03655" \
+            "0.01475, 0.01501, 0.01554, 0.0159, 0.01599, 0.01605", \
+            "0.02318, 0.02308, 0.02333, 0.02374, 0.02402, 0.02413", \
+            "0.03622, 0.03579, 0.03578, 0.0361, 0.0364, 0.03655" \
           );
         }
       }
@@ -449,20 +449,20 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           values ( \
             "0.01126, 0.01163, 0.01219, 0.01245, 0.01247, 0.01248", \
             "0.01077, 0.01112, 0.01166, 0.01196, 0.01234, 0.01234", \
-            "0.0111, 0.01142, 0.01194, 0.01231, 0.01289, 0.01294", \
-            "0.01618, 0.01638, 0.01699, 0.01749, 0.01813, 0.01821", \
-            "0.02499, 0.02499, 0.02535, 0.02585, 0.02619, 0.02629" \
+            "0.01117, 0.01145, 0.01194, 0.01231, 0.01289, 0.01294", \
+            "0.01684, 0.01695, 0.01728, 0.01753, 0.01813, 0.01821", \
+            "0.02569, 0.02563, 0.02584, 0.02605, 0.0262, 0.02629" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02075, 0.02122, 0.02178, 0.02205, 0.0219, 0.02193", \
-            "0.02026, 0.0207, 0.02126, 0.02148, 0.02156, 0.02148", \
-            "0.02078, 0.02111, 0.02163, 0.02189, 0.02209, 0.02207", \
-            "0.02649, 0.02663, 0.02699, 0.02727, 0.02743, 0.02751", \
-            "0.03513, 0.0351, 0.03536, 0.03564, 0.03593, 0.036" \
+            "0.02075, 0.02122, 0.02178, 0.02207, 0.02196, 0.02209", \
+            "0.02026, 0.0207, 0.02126, 0.02148, 0.02162, 0.02163", \
+            "0.02073, 0.02109, 0.02163, 0.02189, 0.02212, 0.02218", \
+            "0.02633, 0.02648, 0.02689, 0.02724, 0.02743, 0.02754", \
+            "0.035, 0.03498, 0.03524, 0.03556, 0.03592, 0.03601" \
           );
         }
       }

@@ -346,21 +346,21 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01494, 0.01543, 0.01667, 0.01757, 0.01826, 0.01833", \
-            "0.01761, 0.01691, 0.01705, 0.01792, 0.01887, 0.01908", \
-            "0.03291, 0.02999, 0.02754, 0.02639, 0.0268, 0.02713", \
-            "0.09254, 0.08906, 0.08368, 0.07934, 0.07564, 0.07419", \
-            "0.1696, 0.1675, 0.1617, 0.1543, 0.1477, 0.1435" \
+            "0.01687, 0.01649, 0.01701, 0.01792, 0.01887, 0.01909", \
+            "0.02959, 0.02715, 0.02596, 0.02619, 0.0268, 0.02714", \
+            "0.09388, 0.0879, 0.07975, 0.07574, 0.07433, 0.07403", \
+            "0.1816, 0.1745, 0.1608, 0.1504, 0.1448, 0.1424" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0366, 0.03728, 0.0387, 0.03944, 0.03971, 0.04052", \
-            "0.03787, 0.03786, 0.03891, 0.03987, 0.04064, 0.04026", \
-            "0.04675, 0.04474, 0.04538, 0.04751, 0.04817, 0.04797", \
-            "0.1013, 0.09827, 0.09343, 0.09225, 0.09454, 0.09536", \
-            "0.179, 0.1773, 0.172, 0.1657, 0.163, 0.1635" \
+            "0.0366, 0.03728, 0.0387, 0.03951, 0.04004, 0.0414", \
+            "0.03846, 0.03811, 0.0389, 0.03993, 0.04097, 0.0412", \
+            "0.05099, 0.0483, 0.04712, 0.04759, 0.04842, 0.04881", \
+            "0.1155, 0.1096, 0.1008, 0.09694, 0.096, 0.096", \
+            "0.2041, 0.1972, 0.1831, 0.172, 0.1666, 0.1644" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01838, 0.01887, 0.02011, 0.021, 0.02164, 0.02423", \
-            "0.02074, 0.02018, 0.0205, 0.02138, 0.02229, 0.0225", \
-            "0.03504, 0.03232, 0.0304, 0.02985, 0.03037, 0.0307", \
-            "0.09458, 0.09118, 0.08585, 0.08196, 0.07923, 0.07825", \
-            "0.1731, 0.1709, 0.1651, 0.1576, 0.1515, 0.1479" \
+            "0.01838, 0.01887, 0.02011, 0.021, 0.02164, 0.02424", \
+            "0.02034, 0.01995, 0.02047, 0.02138, 0.02229, 0.02251", \
+            "0.03319, 0.03073, 0.02952, 0.02973, 0.03037, 0.03071", \
+            "0.09831, 0.09233, 0.08408, 0.07996, 0.0785, 0.07817", \
+            "0.187, 0.18, 0.1663, 0.1556, 0.1498, 0.1473" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03312, 0.03382, 0.03524, 0.03598, 0.03631, 0.03675", \
-            "0.03448, 0.03441, 0.0354, 0.03637, 0.03717, 0.03676", \
-            "0.0444, 0.0422, 0.04238, 0.04412, 0.04475, 0.04455", \
-            "0.1007, 0.09753, 0.0924, 0.09066, 0.09205, 0.09256", \
-            "0.1799, 0.1781, 0.1723, 0.1655, 0.1621, 0.1618" \
+            "0.03312, 0.03382, 0.03524, 0.03604, 0.03663, 0.03764", \
+            "0.03497, 0.03461, 0.0354, 0.03642, 0.0375, 0.03769", \
+            "0.04762, 0.04491, 0.04371, 0.0442, 0.045, 0.04539", \
+            "0.1129, 0.107, 0.09817, 0.09416, 0.09317, 0.09317", \
+            "0.2025, 0.1957, 0.1815, 0.1702, 0.1648, 0.1626" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01781, 0.01851, 0.01984, 0.02064, 0.02065, 0.02073", \
-            "0.0175, 0.0182, 0.01952, 0.02028, 0.01953, 0.01966", \
-            "0.01907, 0.01973, 0.02103, 0.02172, 0.02331, 0.02348", \
-            "0.02809, 0.02861, 0.02977, 0.03032, 0.03039, 0.03049", \
-            "0.04036, 0.0408, 0.0419, 0.04304, 0.04447, 0.04459" \
+            "0.01781, 0.01851, 0.01984, 0.02064, 0.02065, 0.02074", \
+            "0.0175, 0.0182, 0.01952, 0.02028, 0.01953, 0.01967", \
+            "0.01905, 0.01972, 0.02102, 0.02172, 0.02331, 0.02348", \
+            "0.0279, 0.02844, 0.02966, 0.03029, 0.03038, 0.03049", \
+            "0.04012, 0.04057, 0.04171, 0.04295, 0.04443, 0.0447" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04635, 0.04723, 0.04867, 0.04938, 0.04938, 0.05034", \
-            "0.0462, 0.04708, 0.04851, 0.04931, 0.04815, 0.04767", \
-            "0.04781, 0.04866, 0.05013, 0.0511, 0.04965, 0.04933", \
-            "0.05666, 0.05742, 0.05894, 0.05999, 0.05974, 0.05973", \
-            "0.06924, 0.0699, 0.07135, 0.07255, 0.07158, 0.07169" \
+            "0.04635, 0.04723, 0.04867, 0.04943, 0.04972, 0.05122", \
+            "0.0462, 0.04708, 0.04851, 0.04934, 0.0484, 0.04847", \
+            "0.04784, 0.04868, 0.05013, 0.0511, 0.04975, 0.04983", \
+            "0.05705, 0.05776, 0.05914, 0.06004, 0.05974, 0.0598", \
+            "0.06975, 0.07039, 0.07172, 0.07271, 0.07161, 0.07176" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02908, 0.02979, 0.03113, 0.03187, 0.03237, 0.03235", \
-            "0.02899, 0.02946, 0.03064, 0.03133, 0.03007, 0.03017", \
-            "0.03408, 0.03405, 0.03488, 0.03592, 0.03581, 0.03601", \
-            "0.06503, 0.06326, 0.06287, 0.06401, 0.06486, 0.0652", \
-            "0.1101, 0.1067, 0.1045, 0.1045, 0.1056, 0.1062" \
+            "0.02908, 0.02979, 0.03113, 0.03188, 0.03237, 0.03236", \
+            "0.02899, 0.02947, 0.03064, 0.03133, 0.03009, 0.03019", \
+            "0.03449, 0.03431, 0.03493, 0.03592, 0.03581, 0.03602", \
+            "0.06693, 0.06502, 0.06416, 0.06443, 0.06488, 0.0652", \
+            "0.1121, 0.1087, 0.1062, 0.1056, 0.1058, 0.1062" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0309, 0.0318, 0.03327, 0.03407, 0.03443, 0.03634", \
-            "0.03072, 0.03135, 0.03274, 0.03362, 0.03326, 0.03336", \
-            "0.03652, 0.03636, 0.03717, 0.03818, 0.03938, 0.03958", \
-            "0.06914, 0.06694, 0.06608, 0.06633, 0.06684, 0.06716", \
-            "0.1135, 0.1098, 0.1072, 0.1068, 0.107, 0.1073" \
+            "0.03071, 0.03135, 0.03274, 0.03361, 0.03326, 0.03336", \
+            "0.03634, 0.03624, 0.03714, 0.03818, 0.03938, 0.03958", \
+            "0.06842, 0.06627, 0.06557, 0.06613, 0.06682, 0.06716", \
+            "0.1127, 0.109, 0.1065, 0.1064, 0.1069, 0.1072" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02345, 0.02415, 0.02548, 0.02626, 0.02651, 0.02654", \
-            "0.02324, 0.02383, 0.02508, 0.02581, 0.0248, 0.02492", \
-            "0.02658, 0.02689, 0.02796, 0.02882, 0.02956, 0.02974", \
-            "0.04656, 0.04593, 0.04632, 0.04717, 0.04762, 0.04784", \
-            "0.07522, 0.07377, 0.07319, 0.07378, 0.07503, 0.07539" \
+            "0.02345, 0.02415, 0.02548, 0.02626, 0.02651, 0.02655", \
+            "0.02325, 0.02383, 0.02508, 0.02581, 0.02481, 0.02493", \
+            "0.02677, 0.02702, 0.02797, 0.02882, 0.02956, 0.02975", \
+            "0.04742, 0.04673, 0.04691, 0.04736, 0.04763, 0.04785", \
+            "0.07613, 0.07464, 0.07396, 0.07427, 0.07514, 0.07545" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03862, 0.03951, 0.04097, 0.04172, 0.04191, 0.04334", \
-            "0.03846, 0.03921, 0.04062, 0.04146, 0.0407, 0.04052", \
-            "0.04216, 0.04251, 0.04365, 0.04464, 0.04452, 0.04445", \
-            "0.0629, 0.06218, 0.06251, 0.06316, 0.06329, 0.06345", \
-            "0.09136, 0.08985, 0.08928, 0.08969, 0.0893, 0.08947" \
+            "0.03862, 0.03951, 0.04097, 0.04175, 0.04207, 0.04378", \
+            "0.03845, 0.03921, 0.04062, 0.04148, 0.04083, 0.04092", \
+            "0.04209, 0.04246, 0.04363, 0.04464, 0.04456, 0.04471", \
+            "0.06273, 0.06202, 0.06235, 0.06308, 0.06328, 0.06348", \
+            "0.09122, 0.08971, 0.08913, 0.08955, 0.08925, 0.0895" \
           );
         }
       }

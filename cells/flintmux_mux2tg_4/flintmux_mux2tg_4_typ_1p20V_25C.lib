@@ -345,22 +345,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01171, 0.01232, 0.0134, 0.01412, 0.01451, 0.01513", \
-            "0.01201, 0.01204, 0.0127, 0.01352, 0.01394, 0.01408", \
-            "0.01667, 0.0157, 0.01482, 0.01484, 0.01536, 0.01565", \
-            "0.03826, 0.03529, 0.03276, 0.03088, 0.02964, 0.02972", \
-            "0.06795, 0.06368, 0.05829, 0.05538, 0.05328, 0.05226" \
+            "0.01171, 0.01232, 0.0134, 0.01412, 0.01452, 0.01514", \
+            "0.01162, 0.01188, 0.0127, 0.01352, 0.01394, 0.01409", \
+            "0.01448, 0.01398, 0.01417, 0.01482, 0.01536, 0.01566", \
+            "0.03444, 0.03147, 0.02936, 0.029, 0.02939, 0.02971", \
+            "0.06466, 0.06013, 0.05471, 0.05245, 0.05191, 0.05202" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02921, 0.03002, 0.03118, 0.03162, 0.03185, 0.03143", \
-            "0.02898, 0.02949, 0.03053, 0.03129, 0.03131, 0.03105", \
-            "0.02937, 0.02951, 0.03129, 0.03242, 0.0328, 0.03268", \
-            "0.04605, 0.04344, 0.042, 0.04405, 0.04655, 0.04674", \
-            "0.0762, 0.07235, 0.06752, 0.06633, 0.06829, 0.06974" \
+            "0.02922, 0.03002, 0.03118, 0.03169, 0.0321, 0.03208", \
+            "0.02911, 0.02949, 0.03052, 0.03135, 0.03157, 0.03171", \
+            "0.03186, 0.0313, 0.03165, 0.03244, 0.03302, 0.0333", \
+            "0.05186, 0.0488, 0.04643, 0.04625, 0.0467, 0.04721", \
+            "0.08277, 0.07831, 0.07255, 0.07016, 0.06975, 0.06995" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01442, 0.01503, 0.0161, 0.01681, 0.01724, 0.01708", \
-            "0.01458, 0.01472, 0.01545, 0.01627, 0.01664, 0.01678", \
-            "0.01849, 0.01771, 0.01728, 0.01759, 0.01812, 0.01841", \
-            "0.03947, 0.03658, 0.03425, 0.03303, 0.03248, 0.03268", \
-            "0.06959, 0.06538, 0.06007, 0.05741, 0.05596, 0.0554" \
+            "0.01437, 0.01463, 0.01544, 0.01627, 0.01664, 0.01678", \
+            "0.01725, 0.01674, 0.01692, 0.01758, 0.01812, 0.01841", \
+            "0.0375, 0.03451, 0.03234, 0.03199, 0.03233, 0.03268", \
+            "0.06815, 0.06361, 0.05813, 0.05576, 0.05518, 0.05526" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02649, 0.02731, 0.02847, 0.02891, 0.02914, 0.02929", \
-            "0.02622, 0.02671, 0.02775, 0.02854, 0.02858, 0.02832", \
-            "0.02719, 0.02716, 0.0286, 0.02965, 0.03003, 0.02992", \
-            "0.04489, 0.04222, 0.04054, 0.04202, 0.044, 0.04417", \
-            "0.07557, 0.07166, 0.06661, 0.06508, 0.06642, 0.06749" \
+            "0.02649, 0.02731, 0.02847, 0.02898, 0.02939, 0.02991", \
+            "0.02633, 0.02672, 0.02775, 0.02859, 0.02884, 0.02898", \
+            "0.02911, 0.02854, 0.02888, 0.02968, 0.03025, 0.03053", \
+            "0.04939, 0.04631, 0.0439, 0.04364, 0.04416, 0.04465", \
+            "0.08072, 0.07626, 0.07037, 0.06794, 0.06751, 0.06772" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01435, 0.01503, 0.01611, 0.01678, 0.01658, 0.01643", \
-            "0.01391, 0.01459, 0.01567, 0.0163, 0.01739, 0.01748", \
-            "0.01405, 0.01471, 0.01577, 0.01659, 0.01757, 0.01767", \
-            "0.01685, 0.01744, 0.01841, 0.019, 0.02006, 0.02016", \
-            "0.02109, 0.02162, 0.02255, 0.02325, 0.02337, 0.02348" \
+            "0.01435, 0.01503, 0.01611, 0.01679, 0.01658, 0.01644", \
+            "0.01391, 0.01459, 0.01566, 0.0163, 0.01739, 0.01748", \
+            "0.01404, 0.0147, 0.01577, 0.01659, 0.01758, 0.01767", \
+            "0.01675, 0.01735, 0.01836, 0.019, 0.02006, 0.02016", \
+            "0.02094, 0.02148, 0.02246, 0.02321, 0.02336, 0.02348" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0371, 0.03797, 0.03911, 0.03959, 0.03944, 0.03853", \
-            "0.03676, 0.03762, 0.03876, 0.03951, 0.03992, 0.03968", \
-            "0.03696, 0.0378, 0.03895, 0.0394, 0.03956, 0.03931", \
-            "0.03958, 0.04037, 0.0416, 0.04235, 0.04225, 0.04256", \
-            "0.04382, 0.04455, 0.04576, 0.04643, 0.04663, 0.04673" \
+            "0.03711, 0.03797, 0.03911, 0.03965, 0.0397, 0.03916", \
+            "0.03676, 0.03762, 0.03877, 0.03954, 0.04014, 0.04028", \
+            "0.03697, 0.0378, 0.03895, 0.0394, 0.03969, 0.03977", \
+            "0.03975, 0.04052, 0.04164, 0.04235, 0.04226, 0.04269", \
+            "0.0441, 0.0448, 0.04592, 0.04647, 0.04664, 0.04675" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02342, 0.02412, 0.02521, 0.02575, 0.02613, 0.02663", \
-            "0.02281, 0.02341, 0.02445, 0.02484, 0.02573, 0.0257", \
-            "0.02339, 0.02378, 0.02467, 0.02535, 0.0264, 0.02654", \
-            "0.03218, 0.03194, 0.03266, 0.03381, 0.03441, 0.03464", \
-            "0.04798, 0.04691, 0.04683, 0.04777, 0.04865, 0.04903" \
+            "0.02342, 0.02412, 0.02521, 0.02575, 0.02614, 0.02664", \
+            "0.02281, 0.02341, 0.02445, 0.02484, 0.02574, 0.0257", \
+            "0.02352, 0.02384, 0.02467, 0.02535, 0.0264, 0.02654", \
+            "0.03347, 0.03305, 0.03323, 0.03386, 0.03441, 0.03464", \
+            "0.04934, 0.04817, 0.04779, 0.04814, 0.04868, 0.04903" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           values ( \
             "0.02496, 0.02585, 0.02703, 0.02764, 0.0278, 0.0278", \
             "0.02424, 0.025, 0.02616, 0.02693, 0.02722, 0.02728", \
-            "0.02507, 0.02546, 0.02646, 0.02739, 0.02804, 0.02818", \
-            "0.0352, 0.0347, 0.03489, 0.03547, 0.03601, 0.03626", \
-            "0.05049, 0.04918, 0.0488, 0.04917, 0.04961, 0.0499" \
+            "0.02499, 0.02542, 0.02645, 0.02739, 0.02804, 0.02818", \
+            "0.03474, 0.03428, 0.03465, 0.03542, 0.03601, 0.03626", \
+            "0.04999, 0.04871, 0.04843, 0.04899, 0.04958, 0.0499" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01888, 0.01957, 0.02066, 0.02127, 0.02135, 0.02153", \
-            "0.01836, 0.019, 0.02006, 0.02057, 0.02156, 0.02159", \
-            "0.01872, 0.01924, 0.02022, 0.02097, 0.02199, 0.0221", \
-            "0.02452, 0.02469, 0.02554, 0.02641, 0.02724, 0.0274", \
-            "0.03453, 0.03427, 0.03469, 0.03551, 0.03601, 0.03625" \
+            "0.01888, 0.01957, 0.02066, 0.02127, 0.02136, 0.02154", \
+            "0.01836, 0.019, 0.02006, 0.02057, 0.02157, 0.02159", \
+            "0.01878, 0.01927, 0.02022, 0.02097, 0.02199, 0.02211", \
+            "0.02511, 0.0252, 0.0258, 0.02643, 0.02724, 0.0274", \
+            "0.03514, 0.03482, 0.03513, 0.03568, 0.03602, 0.03625" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03103, 0.03191, 0.03307, 0.03361, 0.03362, 0.03317", \
-            "0.0305, 0.03131, 0.03246, 0.03322, 0.03357, 0.03348", \
-            "0.03101, 0.03163, 0.0327, 0.03339, 0.0338, 0.03374", \
-            "0.03739, 0.03754, 0.03824, 0.03891, 0.03913, 0.03941", \
-            "0.04715, 0.04686, 0.04728, 0.0478, 0.04812, 0.04831" \
+            "0.03104, 0.03191, 0.03307, 0.03364, 0.03375, 0.03348", \
+            "0.0305, 0.03131, 0.03246, 0.03324, 0.03368, 0.03378", \
+            "0.03098, 0.03161, 0.0327, 0.0334, 0.03386, 0.03397", \
+            "0.03724, 0.0374, 0.03814, 0.03889, 0.03913, 0.03947", \
+            "0.04705, 0.04676, 0.04717, 0.04773, 0.04811, 0.04832" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008092, 0.008231, 0.008547, 0.008824, 0.008895, 0.008847", \
-            "0.007966, 0.008014, 0.008259, 0.008559, 0.008872, 0.008926", \
-            "0.009609, 0.009416, 0.009357, 0.009523, 0.009688, 0.009776", \
-            "0.022, 0.02121, 0.0204, 0.01995, 0.01986, 0.01992", \
-            "0.04027, 0.03903, 0.03741, 0.0364, 0.03586, 0.03569" \
+            "0.0081, 0.008236, 0.008553, 0.008829, 0.0089, 0.008852", \
+            "0.007987, 0.008025, 0.008267, 0.008565, 0.008878, 0.008931", \
+            "0.009527, 0.009362, 0.009356, 0.009532, 0.009694, 0.009782", \
+            "0.02156, 0.02081, 0.02011, 0.01984, 0.01986, 0.01993", \
+            "0.03977, 0.03857, 0.03702, 0.03614, 0.03578, 0.03569" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01438, 0.0146, 0.01491, 0.01517, 0.01516, 0.015", \
-            "0.01428, 0.01436, 0.01467, 0.015, 0.01513, 0.01505", \
-            "0.01562, 0.01554, 0.01576, 0.01607, 0.0163, 0.0163", \
-            "0.02705, 0.02634, 0.02591, 0.02627, 0.02669, 0.02682", \
-            "0.0457, 0.04454, 0.04306, 0.04263, 0.04289, 0.04313" \
+            "0.0144, 0.01461, 0.01493, 0.0152, 0.01527, 0.01523", \
+            "0.01438, 0.0144, 0.0147, 0.01503, 0.01521, 0.01528", \
+            "0.01604, 0.01583, 0.01589, 0.01611, 0.01635, 0.01647", \
+            "0.02841, 0.02759, 0.02684, 0.02666, 0.02676, 0.02689", \
+            "0.04719, 0.04594, 0.04422, 0.04344, 0.04321, 0.0432" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005731, 0.005874, 0.006196, 0.006435, 0.006552, 0.006424", \
-            "0.005562, 0.005606, 0.005846, 0.006129, 0.006508, 0.006562", \
-            "0.007367, 0.007159, 0.007089, 0.00725, 0.007466, 0.007555", \
-            "0.02122, 0.02037, 0.01947, 0.01898, 0.01888, 0.01894", \
-            "0.04163, 0.04035, 0.03853, 0.03735, 0.03674, 0.03656" \
+            "0.005739, 0.005878, 0.006202, 0.00644, 0.006557, 0.00643", \
+            "0.005581, 0.005617, 0.005854, 0.006135, 0.006513, 0.006568", \
+            "0.007296, 0.007112, 0.007091, 0.007259, 0.007473, 0.007561", \
+            "0.02082, 0.02001, 0.01921, 0.01888, 0.01888, 0.01895", \
+            "0.04118, 0.03994, 0.03819, 0.03713, 0.03668, 0.03656" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01672, 0.01697, 0.01727, 0.01756, 0.01757, 0.01732", \
-            "0.01656, 0.01664, 0.01697, 0.01731, 0.01753, 0.01747", \
-            "0.01796, 0.01788, 0.01813, 0.01847, 0.01872, 0.01874", \
-            "0.03077, 0.03003, 0.02953, 0.0299, 0.03038, 0.03054", \
-            "0.05171, 0.05052, 0.04887, 0.04827, 0.0485, 0.04875" \
+            "0.01677, 0.01699, 0.0173, 0.0176, 0.01769, 0.01756", \
+            "0.0167, 0.01671, 0.01702, 0.01735, 0.01762, 0.0177", \
+            "0.01849, 0.01825, 0.01831, 0.01852, 0.01878, 0.01892", \
+            "0.03236, 0.03149, 0.03062, 0.03038, 0.03048, 0.03063", \
+            "0.05341, 0.05213, 0.05019, 0.0492, 0.04888, 0.04885" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004637, 0.004846, 0.005237, 0.005566, 0.005409, 0.005277", \
-            "0.004934, 0.004902, 0.005103, 0.005466, 0.005659, 0.005712", \
-            "0.01351, 0.01297, 0.01259, 0.01262, 0.01282, 0.01292", \
-            "0.058, 0.05642, 0.05409, 0.05258, 0.05187, 0.05172", \
-            "0.118, 0.116, 0.1119, 0.1086, 0.1066, 0.1057" \
+            "0.004644, 0.004851, 0.005242, 0.005573, 0.005414, 0.005283", \
+            "0.004943, 0.00491, 0.00511, 0.005472, 0.005665, 0.005717", \
+            "0.01322, 0.01277, 0.01254, 0.01262, 0.01283, 0.01292", \
+            "0.05691, 0.05543, 0.05334, 0.05225, 0.05184, 0.05172", \
+            "0.1169, 0.1149, 0.1111, 0.1081, 0.1064, 0.1056" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01941, 0.01963, 0.02003, 0.02019, 0.02003, 0.01927", \
-            "0.01975, 0.01977, 0.02003, 0.02036, 0.02047, 0.02036", \
-            "0.0269, 0.02671, 0.02696, 0.02725, 0.02741, 0.02738", \
-            "0.06775, 0.06668, 0.06534, 0.06566, 0.0662, 0.06621", \
-            "0.1276, 0.126, 0.1229, 0.1208, 0.1203, 0.1202" \
+            "0.01942, 0.01963, 0.02004, 0.02021, 0.02013, 0.0195", \
+            "0.0198, 0.01979, 0.02004, 0.02037, 0.02055, 0.02059", \
+            "0.02777, 0.02729, 0.0271, 0.02726, 0.02745, 0.02755", \
+            "0.07102, 0.06959, 0.06753, 0.06653, 0.06627, 0.06627", \
+            "0.1309, 0.129, 0.1252, 0.1223, 0.1208, 0.1203" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02072, 0.02086, 0.0211, 0.02131, 0.02144, 0.02153", \
-            "0.0208, 0.02093, 0.02122, 0.02153, 0.02174, 0.0218", \
-            "0.02325, 0.02336, 0.02364, 0.02389, 0.02376, 0.02384", \
-            "0.03292, 0.03296, 0.03324, 0.03357, 0.03367, 0.03376", \
-            "0.04459, 0.04458, 0.04482, 0.04514, 0.045, 0.04509" \
+            "0.02077, 0.02089, 0.02113, 0.02134, 0.02147, 0.02155", \
+            "0.02086, 0.02098, 0.02126, 0.02156, 0.02176, 0.02183", \
+            "0.02334, 0.02343, 0.02369, 0.02393, 0.02379, 0.02387", \
+            "0.03329, 0.03329, 0.03346, 0.03366, 0.03372, 0.0338", \
+            "0.04502, 0.04499, 0.04515, 0.04533, 0.04508, 0.04513" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01235, 0.01256, 0.01285, 0.01318, 0.01334, 0.01357", \
-            "0.01191, 0.01207, 0.01243, 0.01278, 0.01313, 0.01319", \
-            "0.01368, 0.01379, 0.01412, 0.01441, 0.01479, 0.01485", \
-            "0.02318, 0.02315, 0.02327, 0.02344, 0.02368, 0.02376", \
-            "0.0353, 0.03522, 0.0353, 0.03541, 0.03547, 0.03553" \
+            "0.01239, 0.01258, 0.01288, 0.0132, 0.01336, 0.01359", \
+            "0.01196, 0.01211, 0.01246, 0.0128, 0.01314, 0.0132", \
+            "0.01375, 0.01384, 0.01416, 0.01444, 0.01482, 0.01487", \
+            "0.02306, 0.02306, 0.02323, 0.02347, 0.02372, 0.02379", \
+            "0.03512, 0.03506, 0.03519, 0.03537, 0.0355, 0.03557" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01268, 0.01285, 0.01317, 0.01344, 0.01343, 0.0134", \
-            "0.01287, 0.01292, 0.01316, 0.0135, 0.0137, 0.01376", \
-            "0.01838, 0.01816, 0.01812, 0.01825, 0.01829, 0.01838", \
-            "0.04546, 0.04469, 0.04366, 0.04307, 0.04277, 0.04274", \
-            "0.08128, 0.08028, 0.07836, 0.07688, 0.0758, 0.07538" \
+            "0.01271, 0.01287, 0.01319, 0.01346, 0.01344, 0.01342", \
+            "0.0129, 0.01294, 0.01318, 0.01351, 0.01371, 0.01377", \
+            "0.01828, 0.0181, 0.01812, 0.01828, 0.01831, 0.0184", \
+            "0.0451, 0.04436, 0.0434, 0.04296, 0.04278, 0.04276", \
+            "0.08094, 0.07996, 0.07813, 0.0767, 0.07574, 0.07539" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01588, 0.0161, 0.01644, 0.01669, 0.01669, 0.01642", \
-            "0.01583, 0.01592, 0.01623, 0.01657, 0.0168, 0.01678", \
-            "0.02029, 0.02025, 0.02054, 0.02083, 0.0211, 0.02112", \
-            "0.04546, 0.04491, 0.04431, 0.04455, 0.04494, 0.04499", \
-            "0.08146, 0.08063, 0.07911, 0.0781, 0.07789, 0.07786" \
+            "0.01591, 0.01611, 0.01646, 0.01671, 0.01674, 0.01655", \
+            "0.01588, 0.01595, 0.01625, 0.01659, 0.01685, 0.0169", \
+            "0.02076, 0.02057, 0.02063, 0.02085, 0.02113, 0.02121", \
+            "0.04704, 0.04632, 0.04538, 0.045, 0.045, 0.04503", \
+            "0.083, 0.08204, 0.08021, 0.07882, 0.07816, 0.07791" \
           );
         }
       }

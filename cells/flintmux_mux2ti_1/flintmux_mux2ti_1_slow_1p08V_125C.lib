@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005217, 0.005465, 0.0057, 0.005842, 0.005865, 0.005891", \
-            "0.005171, 0.005284, 0.005504, 0.005714, 0.005778, 0.005805", \
-            "0.005099, 0.005161, 0.005325, 0.005513, 0.005614, 0.005658", \
-            "0.006005, 0.005929, 0.005886, 0.005955, 0.006082, 0.006161", \
-            "0.00788, 0.007694, 0.007552, 0.007516, 0.007585, 0.007673" \
+            "0.005325, 0.005471, 0.005708, 0.005848, 0.005871, 0.005895", \
+            "0.005197, 0.005296, 0.005513, 0.005721, 0.005784, 0.00581", \
+            "0.005117, 0.005183, 0.005337, 0.005521, 0.00562, 0.005663", \
+            "0.005856, 0.005814, 0.005847, 0.005965, 0.006091, 0.006168", \
+            "0.007692, 0.007527, 0.007449, 0.007495, 0.007595, 0.007682" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0084, 0.009294, 0.009473, 0.009682, 0.009524, 0.009581", \
-            "0.008941, 0.009086, 0.009358, 0.009558, 0.009615, 0.009629", \
-            "0.008863, 0.008969, 0.00921, 0.009427, 0.009532, 0.009548", \
-            "0.009198, 0.009247, 0.009523, 0.009821, 0.009993, 0.01005", \
-            "0.01095, 0.01085, 0.01094, 0.01126, 0.01149, 0.0116" \
+            "0.009101, 0.009312, 0.009495, 0.009711, 0.009586, 0.00969", \
+            "0.009033, 0.009124, 0.009385, 0.009585, 0.00967, 0.009737", \
+            "0.008989, 0.00907, 0.009249, 0.009456, 0.009581, 0.009649", \
+            "0.009744, 0.009696, 0.009732, 0.009876, 0.01003, 0.01012", \
+            "0.01164, 0.01143, 0.01135, 0.01142, 0.01154, 0.01164" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003875, 0.004084, 0.004328, 0.004442, 0.004505, 0.004527", \
-            "0.003762, 0.003876, 0.0041, 0.004305, 0.004367, 0.004391", \
-            "0.003663, 0.003723, 0.003887, 0.004076, 0.004177, 0.004221", \
-            "0.00465, 0.004563, 0.004517, 0.00459, 0.004718, 0.004799", \
-            "0.006793, 0.00658, 0.006421, 0.00639, 0.006468, 0.00656" \
+            "0.003937, 0.00409, 0.004335, 0.004448, 0.00451, 0.004531", \
+            "0.003786, 0.003887, 0.004109, 0.004312, 0.004373, 0.004396", \
+            "0.003681, 0.003745, 0.003899, 0.004084, 0.004183, 0.004226", \
+            "0.004518, 0.004464, 0.004494, 0.0046, 0.004727, 0.004805", \
+            "0.006633, 0.00644, 0.006338, 0.006378, 0.006479, 0.006569" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009559, 0.01073, 0.0109, 0.01109, 0.01105, 0.01115", \
-            "0.0103, 0.01046, 0.01075, 0.01096, 0.01104, 0.01105", \
-            "0.01019, 0.01031, 0.01057, 0.0108, 0.01092, 0.01095", \
-            "0.01053, 0.01058, 0.0109, 0.01123, 0.01143, 0.01151", \
-            "0.01257, 0.01247, 0.01256, 0.0129, 0.01318, 0.0133" \
+            "0.01052, 0.01075, 0.01093, 0.01112, 0.01112, 0.01127", \
+            "0.01043, 0.01051, 0.01078, 0.011, 0.0111, 0.01116", \
+            "0.01037, 0.01045, 0.01062, 0.01084, 0.01098, 0.01106", \
+            "0.01121, 0.01116, 0.01122, 0.01132, 0.01149, 0.01159", \
+            "0.01341, 0.01317, 0.01307, 0.01312, 0.01324, 0.01336" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003725, 0.003959, 0.004235, 0.004346, 0.004273, 0.004285", \
-            "0.003102, 0.003227, 0.003471, 0.003716, 0.003779, 0.003804", \
-            "0.003278, 0.003284, 0.003416, 0.003606, 0.003719, 0.003769", \
-            "0.008452, 0.008172, 0.007917, 0.007859, 0.00798, 0.008071", \
-            "0.0169, 0.01632, 0.0158, 0.0156, 0.0156, 0.01569" \
+            "0.003759, 0.003964, 0.004242, 0.004352, 0.004278, 0.004288", \
+            "0.003115, 0.003239, 0.003479, 0.003722, 0.003784, 0.003807", \
+            "0.003251, 0.003286, 0.003426, 0.003613, 0.003725, 0.003773", \
+            "0.008021, 0.007825, 0.007764, 0.007856, 0.007987, 0.008076", \
+            "0.01647, 0.01597, 0.01558, 0.01553, 0.01561, 0.0157" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01256, 0.01297, 0.01323, 0.01326, 0.01322, 0.01314", \
-            "0.01221, 0.01236, 0.01261, 0.01277, 0.01278, 0.01275", \
-            "0.01223, 0.01234, 0.01254, 0.01272, 0.01279, 0.01278", \
-            "0.01563, 0.01573, 0.01627, 0.0167, 0.01684, 0.01688", \
-            "0.02412, 0.02392, 0.02393, 0.02427, 0.02451, 0.02459" \
+            "0.01279, 0.01297, 0.01324, 0.01328, 0.01327, 0.01325", \
+            "0.01224, 0.01238, 0.01262, 0.01278, 0.01283, 0.01285", \
+            "0.01234, 0.01238, 0.01255, 0.01273, 0.01283, 0.01287", \
+            "0.01687, 0.01667, 0.01661, 0.01672, 0.01686, 0.01694", \
+            "0.02533, 0.02486, 0.02446, 0.02441, 0.02452, 0.02461" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01189, 0.0135, 0.01362, 0.0137, 0.0139, 0.01389", \
-            "0.01314, 0.01326, 0.01345, 0.01352, 0.01358, 0.01362", \
-            "0.01314, 0.01325, 0.01345, 0.01358, 0.01364, 0.0137", \
-            "0.01424, 0.01434, 0.01453, 0.0147, 0.01477, 0.01482", \
-            "0.01607, 0.01615, 0.01634, 0.01654, 0.01664, 0.01668" \
+            "0.0134, 0.01353, 0.01366, 0.01373, 0.01392, 0.01392", \
+            "0.0132, 0.01331, 0.01349, 0.01355, 0.01361, 0.01365", \
+            "0.01321, 0.01331, 0.0135, 0.01361, 0.01367, 0.01373", \
+            "0.01437, 0.01445, 0.01461, 0.01475, 0.01481, 0.01485", \
+            "0.01625, 0.01631, 0.01645, 0.01661, 0.01669, 0.01671" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006592, 0.008489, 0.008703, 0.008859, 0.008987, 0.009033", \
-            "0.007803, 0.007956, 0.008217, 0.008391, 0.00847, 0.008513", \
-            "0.007557, 0.007698, 0.007945, 0.00814, 0.00822, 0.008262", \
-            "0.008493, 0.008575, 0.008759, 0.008943, 0.009052, 0.009105", \
-            "0.01033, 0.01038, 0.01052, 0.01067, 0.01079, 0.01086" \
+            "0.008302, 0.00851, 0.008728, 0.00888, 0.009006, 0.009052", \
+            "0.007885, 0.007994, 0.008245, 0.008413, 0.00849, 0.008533", \
+            "0.007643, 0.007773, 0.007981, 0.008166, 0.008242, 0.008283", \
+            "0.008534, 0.008627, 0.00881, 0.008987, 0.009083, 0.009131", \
+            "0.01034, 0.01041, 0.01056, 0.01072, 0.01084, 0.01089" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007808, 0.008731, 0.00893, 0.009024, 0.009084, 0.00909", \
-            "0.008121, 0.008245, 0.008463, 0.008618, 0.008682, 0.008714", \
-            "0.008208, 0.008268, 0.008433, 0.008593, 0.008679, 0.008737", \
-            "0.01135, 0.01125, 0.01122, 0.01128, 0.01137, 0.01145", \
-            "0.01648, 0.01623, 0.01607, 0.01607, 0.01612, 0.01618" \
+            "0.008582, 0.008747, 0.008949, 0.009041, 0.009099, 0.009103", \
+            "0.00816, 0.008276, 0.008485, 0.008635, 0.008697, 0.008728", \
+            "0.008229, 0.008299, 0.008461, 0.008613, 0.008696, 0.008751", \
+            "0.01119, 0.01114, 0.01119, 0.0113, 0.0114, 0.01146", \
+            "0.01636, 0.01614, 0.01602, 0.01607, 0.01615, 0.0162" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009576, 0.01073, 0.01097, 0.01106, 0.0111, 0.01109", \
-            "0.01001, 0.01016, 0.01041, 0.01058, 0.01063, 0.01063", \
-            "0.009893, 0.01002, 0.01024, 0.01043, 0.0105, 0.01052", \
-            "0.01206, 0.01215, 0.01251, 0.01282, 0.01295, 0.01299", \
-            "0.01723, 0.01715, 0.01722, 0.01747, 0.01765, 0.01772" \
+            "0.01055, 0.01074, 0.01098, 0.01108, 0.01114, 0.01115", \
+            "0.01006, 0.01019, 0.01043, 0.0106, 0.01066, 0.01069", \
+            "0.009994, 0.01008, 0.01027, 0.01045, 0.01053, 0.01058", \
+            "0.0127, 0.01265, 0.01271, 0.01285, 0.01297, 0.01304", \
+            "0.01784, 0.01763, 0.01751, 0.01757, 0.01768, 0.01775" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006561, 0.006733, 0.007011, 0.007268, 0.007222, 0.007286", \
-            "0.006375, 0.006489, 0.006743, 0.006976, 0.007079, 0.007119", \
-            "0.006534, 0.00654, 0.006671, 0.006894, 0.007047, 0.007115", \
-            "0.009763, 0.009513, 0.00931, 0.009261, 0.009373, 0.009481", \
-            "0.01538, 0.01487, 0.01442, 0.01421, 0.01417, 0.01424" \
+            "0.006583, 0.006738, 0.007017, 0.007274, 0.007228, 0.007292", \
+            "0.006398, 0.006501, 0.006751, 0.006982, 0.007085, 0.007125", \
+            "0.006512, 0.006536, 0.006681, 0.006902, 0.007054, 0.007121", \
+            "0.009488, 0.009272, 0.009172, 0.009244, 0.009382, 0.009489", \
+            "0.01506, 0.01458, 0.01419, 0.0141, 0.01416, 0.01425" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0114, 0.0117, 0.01195, 0.01221, 0.01207, 0.01206", \
-            "0.01129, 0.01144, 0.01176, 0.01199, 0.01215, 0.01209", \
-            "0.01134, 0.01143, 0.0117, 0.01198, 0.01211, 0.01211", \
-            "0.01373, 0.0136, 0.01382, 0.01429, 0.01456, 0.01465", \
-            "0.0194, 0.01897, 0.01877, 0.01907, 0.01948, 0.01965" \
+            "0.01151, 0.01172, 0.01197, 0.01224, 0.01216, 0.01223", \
+            "0.01138, 0.01148, 0.01179, 0.01202, 0.01222, 0.01226", \
+            "0.01153, 0.01157, 0.01175, 0.01201, 0.01216, 0.01226", \
+            "0.01466, 0.0144, 0.01432, 0.01444, 0.01461, 0.01473", \
+            "0.02046, 0.01994, 0.01951, 0.01944, 0.01956, 0.0197" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004736, 0.004908, 0.005193, 0.005412, 0.005409, 0.005399", \
-            "0.004511, 0.004624, 0.004876, 0.005111, 0.005211, 0.00525", \
-            "0.004661, 0.004661, 0.004789, 0.005008, 0.005161, 0.005229", \
-            "0.008295, 0.008015, 0.007794, 0.007752, 0.00787, 0.00798", \
-            "0.01472, 0.01415, 0.01363, 0.0134, 0.01337, 0.01346" \
+            "0.004756, 0.004913, 0.005199, 0.005418, 0.005415, 0.005405", \
+            "0.004532, 0.004635, 0.004883, 0.005117, 0.005217, 0.005256", \
+            "0.004644, 0.004661, 0.004799, 0.005017, 0.005168, 0.005235", \
+            "0.008049, 0.007806, 0.007675, 0.00774, 0.007879, 0.007988", \
+            "0.01444, 0.0139, 0.01344, 0.01331, 0.01337, 0.01347" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0132, 0.01356, 0.0138, 0.01405, 0.01402, 0.01402", \
-            "0.01306, 0.01322, 0.01356, 0.0138, 0.01399, 0.01397", \
-            "0.01307, 0.01317, 0.01346, 0.01377, 0.01392, 0.01393", \
-            "0.01576, 0.01562, 0.01586, 0.0164, 0.0167, 0.01682", \
-            "0.02232, 0.02185, 0.02159, 0.0219, 0.02235, 0.02256" \
+            "0.01337, 0.01359, 0.01383, 0.01409, 0.01412, 0.01419", \
+            "0.01319, 0.01328, 0.0136, 0.01384, 0.01407, 0.01414", \
+            "0.01334, 0.01337, 0.01354, 0.01381, 0.01399, 0.01409", \
+            "0.01689, 0.01662, 0.01648, 0.0166, 0.01677, 0.01691", \
+            "0.02357, 0.02299, 0.02246, 0.02235, 0.02246, 0.02263" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004179, 0.00441, 0.004745, 0.005062, 0.004723, 0.004621", \
-            "0.00353, 0.003634, 0.003905, 0.004171, 0.004446, 0.004482", \
-            "0.005335, 0.005211, 0.005225, 0.005424, 0.005645, 0.005725", \
-            "0.02022, 0.01949, 0.01882, 0.01848, 0.0185, 0.0186", \
-            "0.04184, 0.04063, 0.03904, 0.03825, 0.03792, 0.03789" \
+            "0.004188, 0.004415, 0.004751, 0.005068, 0.004729, 0.004626", \
+            "0.003548, 0.003644, 0.003913, 0.004177, 0.004451, 0.004488", \
+            "0.005209, 0.005145, 0.005225, 0.005431, 0.005651, 0.005731", \
+            "0.01953, 0.01889, 0.01843, 0.01839, 0.0185, 0.01861", \
+            "0.04115, 0.04003, 0.03861, 0.03802, 0.03788, 0.0379" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01581, 0.01605, 0.01638, 0.01649, 0.01637, 0.01597", \
-            "0.0153, 0.01543, 0.01573, 0.01598, 0.01615, 0.01607", \
-            "0.01653, 0.01663, 0.0169, 0.01713, 0.01728, 0.01726", \
-            "0.02896, 0.02869, 0.02896, 0.02986, 0.03018, 0.03025", \
-            "0.05087, 0.05014, 0.04934, 0.04938, 0.04981, 0.04994" \
+            "0.01583, 0.01605, 0.01639, 0.01651, 0.01645, 0.01614", \
+            "0.01532, 0.01545, 0.01574, 0.016, 0.01621, 0.01623", \
+            "0.01688, 0.0168, 0.01691, 0.01714, 0.01733, 0.0174", \
+            "0.03116, 0.03054, 0.03005, 0.03004, 0.0302, 0.03032", \
+            "0.05304, 0.05198, 0.05058, 0.04997, 0.04987, 0.04996" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01661, 0.01686, 0.01705, 0.01719, 0.01729, 0.0173", \
-            "0.01649, 0.01664, 0.01688, 0.01709, 0.01711, 0.01715", \
-            "0.01695, 0.01707, 0.01732, 0.01755, 0.01762, 0.01767", \
-            "0.02041, 0.02051, 0.02077, 0.02104, 0.02126, 0.02118", \
-            "0.02484, 0.02491, 0.02514, 0.02542, 0.02549, 0.02555" \
+            "0.01674, 0.01688, 0.01708, 0.01721, 0.01731, 0.01732", \
+            "0.01655, 0.01668, 0.01692, 0.01712, 0.01713, 0.01717", \
+            "0.01702, 0.01714, 0.01737, 0.01758, 0.01765, 0.0177", \
+            "0.02062, 0.02069, 0.02088, 0.0211, 0.02131, 0.02121", \
+            "0.02513, 0.02518, 0.02533, 0.02552, 0.02555, 0.02559" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01006, 0.01041, 0.01066, 0.01099, 0.01102, 0.01106", \
-            "0.009575, 0.009748, 0.01007, 0.01031, 0.01056, 0.0106", \
-            "0.009635, 0.009788, 0.01009, 0.01031, 0.01044, 0.01049", \
-            "0.01274, 0.0128, 0.01299, 0.01319, 0.01333, 0.0134", \
-            "0.01719, 0.01721, 0.01734, 0.0175, 0.01765, 0.01774" \
+            "0.01023, 0.01043, 0.01069, 0.01101, 0.01104, 0.01108", \
+            "0.00965, 0.009786, 0.0101, 0.01033, 0.01058, 0.01062", \
+            "0.009718, 0.009842, 0.01013, 0.01034, 0.01047, 0.01051", \
+            "0.01273, 0.01282, 0.01303, 0.01324, 0.01337, 0.01342", \
+            "0.01712, 0.01716, 0.01734, 0.01754, 0.0177, 0.01777" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0104, 0.01063, 0.0109, 0.01113, 0.011, 0.01096", \
-            "0.01001, 0.01013, 0.01039, 0.01063, 0.01078, 0.01082", \
-            "0.01114, 0.01114, 0.01127, 0.01149, 0.01163, 0.0117", \
-            "0.02031, 0.02, 0.01979, 0.01976, 0.01988, 0.01989", \
-            "0.03334, 0.03277, 0.03209, 0.03184, 0.0317, 0.03172" \
+            "0.01047, 0.01065, 0.01092, 0.01114, 0.01102, 0.01097", \
+            "0.01005, 0.01016, 0.01042, 0.01065, 0.01079, 0.01083", \
+            "0.01111, 0.01114, 0.0113, 0.01151, 0.01165, 0.01171", \
+            "0.02007, 0.01979, 0.01966, 0.01975, 0.0199, 0.01991", \
+            "0.03314, 0.0326, 0.03197, 0.03177, 0.03171, 0.03175" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01293, 0.01323, 0.01352, 0.01374, 0.0137, 0.01352", \
-            "0.01244, 0.01259, 0.0129, 0.01315, 0.01335, 0.01334", \
-            "0.01308, 0.01321, 0.01349, 0.01372, 0.01386, 0.01388", \
-            "0.02085, 0.02075, 0.02098, 0.02153, 0.02176, 0.02182", \
-            "0.03403, 0.03367, 0.03334, 0.03344, 0.03373, 0.03384" \
+            "0.01303, 0.01324, 0.01354, 0.01376, 0.01374, 0.01361", \
+            "0.01249, 0.01262, 0.01292, 0.01317, 0.01339, 0.01343", \
+            "0.0133, 0.01332, 0.01352, 0.01374, 0.0139, 0.01395", \
+            "0.02194, 0.02168, 0.02154, 0.02164, 0.02178, 0.02187", \
+            "0.03508, 0.03457, 0.03396, 0.03376, 0.03379, 0.03386" \
           );
         }
       }

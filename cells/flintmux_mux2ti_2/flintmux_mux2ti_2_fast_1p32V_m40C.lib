@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01373, 0.01373, 0.01422, 0.01475, 0.01494, 0.01479", \
-            "0.01377, 0.0136, 0.0139, 0.01442, 0.01468, 0.01479", \
-            "0.01595, 0.01516, 0.01483, 0.01505, 0.01544, 0.01562", \
-            "0.0308, 0.02839, 0.02607, 0.02501, 0.02474, 0.0248", \
-            "0.05234, 0.04898, 0.04443, 0.04193, 0.04071, 0.04032" \
+            "0.01374, 0.01374, 0.01422, 0.01475, 0.01495, 0.0148", \
+            "0.0138, 0.01361, 0.01391, 0.01443, 0.01469, 0.0148", \
+            "0.01589, 0.01513, 0.01483, 0.01506, 0.01545, 0.01563", \
+            "0.0304, 0.02803, 0.02581, 0.02491, 0.02474, 0.0248", \
+            "0.05188, 0.04855, 0.04407, 0.04169, 0.04064, 0.04032" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01995, 0.0199, 0.02035, 0.02088, 0.02083, 0.02104", \
-            "0.02004, 0.01972, 0.02009, 0.02064, 0.02087, 0.02074", \
-            "0.02203, 0.02113, 0.02098, 0.02138, 0.02174, 0.0217", \
-            "0.03579, 0.03339, 0.03118, 0.03091, 0.0312, 0.03133", \
-            "0.05747, 0.05421, 0.04951, 0.04751, 0.04718, 0.04725" \
+            "0.02002, 0.01991, 0.02037, 0.02092, 0.02103, 0.02149", \
+            "0.02015, 0.01977, 0.02012, 0.02067, 0.02101, 0.02116", \
+            "0.02236, 0.02138, 0.02107, 0.02142, 0.02182, 0.02202", \
+            "0.03705, 0.03451, 0.03203, 0.03128, 0.03128, 0.03144", \
+            "0.05886, 0.05548, 0.05059, 0.0482, 0.04741, 0.04733" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01136, 0.01138, 0.01188, 0.01237, 0.01262, 0.0125", \
-            "0.01138, 0.01121, 0.01151, 0.01202, 0.01234, 0.01244", \
-            "0.01374, 0.0129, 0.01253, 0.01272, 0.01311, 0.01328", \
-            "0.03022, 0.02772, 0.02515, 0.02396, 0.02365, 0.02369", \
-            "0.05426, 0.05088, 0.04592, 0.04302, 0.04161, 0.04113" \
+            "0.01138, 0.01139, 0.01189, 0.01238, 0.01263, 0.0125", \
+            "0.0114, 0.01122, 0.01151, 0.01202, 0.01234, 0.01245", \
+            "0.01369, 0.01288, 0.01254, 0.01273, 0.01312, 0.01329", \
+            "0.02986, 0.0274, 0.02492, 0.02388, 0.02365, 0.0237", \
+            "0.05385, 0.0505, 0.0456, 0.04282, 0.04155, 0.04113" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0223, 0.02229, 0.02272, 0.02325, 0.02328, 0.0232", \
-            "0.02235, 0.02203, 0.0224, 0.02296, 0.02325, 0.02313", \
-            "0.02442, 0.02349, 0.02332, 0.02374, 0.0241, 0.02408", \
-            "0.03965, 0.0372, 0.03477, 0.03441, 0.03472, 0.03486", \
-            "0.06397, 0.06071, 0.05563, 0.05319, 0.0527, 0.05274" \
+            "0.02246, 0.02231, 0.02275, 0.02329, 0.02348, 0.02368", \
+            "0.0225, 0.0221, 0.02244, 0.02301, 0.0234, 0.02356", \
+            "0.02484, 0.02381, 0.02349, 0.02379, 0.0242, 0.0244", \
+            "0.04114, 0.03852, 0.03577, 0.03486, 0.03482, 0.03499", \
+            "0.06556, 0.06217, 0.05687, 0.05401, 0.05299, 0.05285" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01038, 0.01045, 0.01105, 0.01166, 0.01154, 0.01161", \
-            "0.01105, 0.01062, 0.01071, 0.01125, 0.01144, 0.01155", \
-            "0.02064, 0.01904, 0.0178, 0.01751, 0.0177, 0.01784", \
-            "0.07084, 0.06716, 0.06159, 0.05816, 0.05645, 0.05588", \
-            "0.1396, 0.135, 0.1253, 0.1176, 0.1131, 0.1109" \
+            "0.01039, 0.01045, 0.01106, 0.01166, 0.01155, 0.01162", \
+            "0.01107, 0.01063, 0.01071, 0.01126, 0.01145, 0.01156", \
+            "0.02043, 0.01889, 0.01777, 0.01752, 0.01771, 0.01785", \
+            "0.06986, 0.06627, 0.06092, 0.05787, 0.05643, 0.05589", \
+            "0.1386, 0.1341, 0.1246, 0.1171, 0.1129, 0.1109" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02493, 0.02492, 0.02552, 0.02601, 0.02569, 0.02509", \
-            "0.0255, 0.02501, 0.02525, 0.02581, 0.02596, 0.02581", \
-            "0.03385, 0.03238, 0.03164, 0.03173, 0.03197, 0.03189", \
-            "0.07882, 0.07589, 0.0715, 0.07005, 0.06979, 0.06953", \
-            "0.1464, 0.1425, 0.1342, 0.1279, 0.1253, 0.1242" \
+            "0.02498, 0.02493, 0.02554, 0.02604, 0.0259, 0.02555", \
+            "0.02562, 0.02506, 0.02528, 0.02585, 0.02612, 0.02627", \
+            "0.0346, 0.03289, 0.03179, 0.03176, 0.03206, 0.03224", \
+            "0.08186, 0.07858, 0.07347, 0.07082, 0.06986, 0.06964", \
+            "0.1492, 0.1451, 0.1363, 0.1293, 0.1257, 0.1242" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02607, 0.02613, 0.02651, 0.02693, 0.02711, 0.02715", \
-            "0.02629, 0.02629, 0.02675, 0.02725, 0.02746, 0.02765", \
-            "0.02891, 0.02887, 0.02928, 0.02976, 0.02999, 0.03009", \
-            "0.03915, 0.03894, 0.03919, 0.03969, 0.03981, 0.03995", \
-            "0.05146, 0.0511, 0.05123, 0.05169, 0.05221, 0.05227" \
+            "0.02618, 0.02616, 0.02655, 0.02696, 0.02714, 0.02718", \
+            "0.02635, 0.02634, 0.02679, 0.02728, 0.02749, 0.02768", \
+            "0.02899, 0.02895, 0.02933, 0.0298, 0.03002, 0.03012", \
+            "0.03948, 0.03924, 0.03939, 0.03979, 0.03986, 0.03999", \
+            "0.05188, 0.0515, 0.05155, 0.0519, 0.0523, 0.05235" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01773, 0.0177, 0.01812, 0.0187, 0.01894, 0.01905", \
-            "0.01749, 0.01733, 0.01785, 0.01843, 0.01888, 0.01899", \
-            "0.01932, 0.01914, 0.0196, 0.02014, 0.02048, 0.0206", \
-            "0.02932, 0.02888, 0.02899, 0.02938, 0.0298, 0.02996", \
-            "0.04196, 0.04133, 0.04126, 0.0415, 0.04182, 0.04195" \
+            "0.01788, 0.01772, 0.01814, 0.01872, 0.01896, 0.01906", \
+            "0.01757, 0.01737, 0.01788, 0.01845, 0.0189, 0.01901", \
+            "0.01938, 0.01919, 0.01964, 0.02017, 0.0205, 0.02062", \
+            "0.02923, 0.02881, 0.02897, 0.02941, 0.02985, 0.02999", \
+            "0.0418, 0.04118, 0.04115, 0.04147, 0.04185, 0.04199" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01822, 0.01829, 0.01878, 0.01929, 0.01933, 0.01938", \
-            "0.01867, 0.01846, 0.01873, 0.01925, 0.01945, 0.0196", \
-            "0.02477, 0.02395, 0.02354, 0.02364, 0.02385, 0.02397", \
-            "0.055, 0.05305, 0.05039, 0.04893, 0.04813, 0.04792", \
-            "0.09553, 0.09305, 0.08825, 0.08462, 0.08265, 0.0816" \
+            "0.01828, 0.0183, 0.0188, 0.01931, 0.01934, 0.0194", \
+            "0.01871, 0.01849, 0.01875, 0.01927, 0.01947, 0.01962", \
+            "0.02471, 0.02392, 0.02355, 0.02366, 0.02386, 0.02399", \
+            "0.05467, 0.05275, 0.05016, 0.04883, 0.04814, 0.04794", \
+            "0.09526, 0.0928, 0.08806, 0.08448, 0.0826, 0.08162" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02133, 0.02131, 0.02182, 0.02236, 0.02232, 0.02207", \
-            "0.02149, 0.02117, 0.02155, 0.02212, 0.02242, 0.0224", \
-            "0.02658, 0.02576, 0.02562, 0.02594, 0.02622, 0.02624", \
-            "0.05407, 0.05239, 0.05025, 0.04971, 0.0498, 0.04975", \
-            "0.09417, 0.09193, 0.08773, 0.08471, 0.08354, 0.08307" \
+            "0.02143, 0.02132, 0.02184, 0.02238, 0.02243, 0.02231", \
+            "0.02159, 0.02122, 0.02158, 0.02215, 0.02251, 0.02264", \
+            "0.02699, 0.02604, 0.02572, 0.02597, 0.02628, 0.02643", \
+            "0.05555, 0.0537, 0.05122, 0.05011, 0.04985, 0.04982", \
+            "0.09549, 0.09315, 0.08872, 0.08537, 0.08379, 0.08312" \
           );
         }
       }

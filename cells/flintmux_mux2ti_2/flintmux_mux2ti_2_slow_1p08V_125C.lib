@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007192, 0.008716, 0.009132, 0.009453, 0.009567, 0.00962", \
-            "0.008404, 0.00856, 0.008951, 0.009308, 0.009451, 0.009507", \
-            "0.008377, 0.008443, 0.008719, 0.009043, 0.009241, 0.009327", \
-            "0.009499, 0.009221, 0.009137, 0.009288, 0.009517, 0.009663", \
-            "0.01179, 0.01112, 0.01072, 0.01065, 0.01078, 0.01094" \
+            "0.008537, 0.008722, 0.009139, 0.00946, 0.009574, 0.009626", \
+            "0.008431, 0.008573, 0.00896, 0.009315, 0.009457, 0.009513", \
+            "0.008402, 0.008469, 0.008731, 0.009051, 0.009248, 0.009334", \
+            "0.009384, 0.009138, 0.009111, 0.009299, 0.009527, 0.009672", \
+            "0.01162, 0.01098, 0.01063, 0.01064, 0.0108, 0.01095" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007294, 0.01242, 0.01278, 0.01309, 0.01301, 0.01308", \
-            "0.01203, 0.01222, 0.01267, 0.01305, 0.01319, 0.01317", \
-            "0.01205, 0.01213, 0.01248, 0.01287, 0.01305, 0.01306", \
-            "0.01275, 0.01254, 0.01268, 0.01305, 0.01332, 0.01341", \
-            "0.01491, 0.01428, 0.01402, 0.01426, 0.01456, 0.01471" \
+            "0.01225, 0.01244, 0.0128, 0.01313, 0.01311, 0.01329", \
+            "0.01217, 0.01226, 0.0127, 0.01308, 0.01327, 0.01336", \
+            "0.01218, 0.01223, 0.01252, 0.0129, 0.01313, 0.01323", \
+            "0.01323, 0.01292, 0.01287, 0.0131, 0.01337, 0.01353", \
+            "0.0155, 0.0148, 0.01439, 0.01441, 0.0146, 0.01478" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006236, 0.007331, 0.007763, 0.008068, 0.008228, 0.008277", \
-            "0.007, 0.007157, 0.007557, 0.007899, 0.008037, 0.008091", \
-            "0.006952, 0.007013, 0.007285, 0.007614, 0.007814, 0.007901", \
-            "0.008173, 0.007858, 0.007749, 0.007893, 0.008121, 0.00827", \
-            "0.01076, 0.01001, 0.009545, 0.009461, 0.009593, 0.009746" \
+            "0.007146, 0.007337, 0.007771, 0.008075, 0.008234, 0.008284", \
+            "0.007025, 0.007169, 0.007566, 0.007906, 0.008044, 0.008097", \
+            "0.006977, 0.007038, 0.007298, 0.007623, 0.007821, 0.007907", \
+            "0.008073, 0.007788, 0.007731, 0.007905, 0.008132, 0.008278", \
+            "0.01062, 0.009896, 0.009479, 0.009454, 0.009604, 0.009756" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008084, 0.01385, 0.01421, 0.01453, 0.0146, 0.01458", \
-            "0.0134, 0.0136, 0.01407, 0.01446, 0.01459, 0.01458", \
-            "0.01339, 0.01347, 0.01385, 0.01425, 0.01445, 0.01447", \
-            "0.01413, 0.01389, 0.01404, 0.01443, 0.01473, 0.01484", \
-            "0.01659, 0.0159, 0.01559, 0.01584, 0.01615, 0.01633" \
+            "0.01368, 0.01388, 0.01424, 0.01458, 0.0147, 0.01479", \
+            "0.01358, 0.01366, 0.01411, 0.0145, 0.01469, 0.01479", \
+            "0.01357, 0.01361, 0.0139, 0.01429, 0.01453, 0.01465", \
+            "0.01473, 0.01439, 0.0143, 0.01451, 0.01479, 0.01496", \
+            "0.01731, 0.01654, 0.01605, 0.01604, 0.01622, 0.0164" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.006565, 0.007246, 0.007776, 0.008004, 0.007984, 0.008018", \
-            "0.006405, 0.006561, 0.00699, 0.007384, 0.007524, 0.007573", \
-            "0.006651, 0.006578, 0.006757, 0.007075, 0.007301, 0.007402", \
-            "0.01237, 0.01154, 0.01092, 0.01077, 0.01093, 0.01108", \
-            "0.0218, 0.02028, 0.01891, 0.01833, 0.01821, 0.0183" \
+            "0.006977, 0.007252, 0.007783, 0.00801, 0.00799, 0.008023", \
+            "0.006431, 0.006572, 0.006999, 0.007391, 0.007529, 0.007578", \
+            "0.006652, 0.006592, 0.006768, 0.007083, 0.007307, 0.007407", \
+            "0.01202, 0.01127, 0.0108, 0.01077, 0.01094, 0.01109", \
+            "0.02147, 0.02, 0.01872, 0.01827, 0.01822, 0.0183" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01337, 0.01604, 0.0165, 0.01669, 0.01674, 0.01671", \
-            "0.01523, 0.01544, 0.0159, 0.01623, 0.0163, 0.01625", \
-            "0.01542, 0.01542, 0.01568, 0.01603, 0.01619, 0.01619", \
-            "0.01959, 0.01911, 0.01913, 0.01938, 0.01956, 0.01962", \
-            "0.02895, 0.02781, 0.02681, 0.02668, 0.02677, 0.02684" \
+            "0.0158, 0.01606, 0.01652, 0.01673, 0.01685, 0.01691", \
+            "0.01532, 0.01547, 0.01592, 0.01625, 0.01639, 0.01645", \
+            "0.01554, 0.01547, 0.0157, 0.01605, 0.01626, 0.01637", \
+            "0.02063, 0.01988, 0.01939, 0.0194, 0.01959, 0.01974", \
+            "0.02986, 0.02855, 0.02726, 0.02679, 0.02678, 0.02689" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008818, 0.01661, 0.01691, 0.01711, 0.01726, 0.01743", \
-            "0.0162, 0.0164, 0.01677, 0.01698, 0.01713, 0.0172", \
-            "0.01629, 0.01647, 0.01683, 0.0171, 0.01723, 0.01731", \
-            "0.01751, 0.01764, 0.01796, 0.01827, 0.01845, 0.01852", \
-            "0.01942, 0.01951, 0.01979, 0.02011, 0.02031, 0.02041" \
+            "0.01648, 0.01664, 0.01695, 0.01714, 0.01728, 0.01745", \
+            "0.0163, 0.01646, 0.0168, 0.01701, 0.01716, 0.01723", \
+            "0.01637, 0.01653, 0.01687, 0.01713, 0.01726, 0.01734", \
+            "0.01762, 0.01774, 0.01803, 0.01833, 0.01849, 0.01855", \
+            "0.01958, 0.01965, 0.0199, 0.02019, 0.02036, 0.02045" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.004048, 0.01149, 0.01188, 0.01217, 0.01238, 0.01246", \
-            "0.01083, 0.01102, 0.01148, 0.01181, 0.01197, 0.01205", \
-            "0.01067, 0.01084, 0.01127, 0.01161, 0.01176, 0.01184", \
-            "0.01164, 0.01173, 0.01208, 0.01243, 0.01263, 0.01272", \
-            "0.01356, 0.01358, 0.01384, 0.01415, 0.01438, 0.01449" \
+            "0.01132, 0.01151, 0.01191, 0.01219, 0.0124, 0.01248", \
+            "0.01095, 0.01107, 0.01151, 0.01184, 0.01199, 0.01206", \
+            "0.01076, 0.01091, 0.0113, 0.01163, 0.01179, 0.01186", \
+            "0.0117, 0.0118, 0.01213, 0.01247, 0.01266, 0.01275", \
+            "0.01359, 0.01361, 0.01389, 0.01421, 0.01442, 0.01452" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007691, 0.01193, 0.01235, 0.01256, 0.01262, 0.01272", \
-            "0.0113, 0.01148, 0.01188, 0.01218, 0.01233, 0.01239", \
-            "0.01147, 0.01152, 0.01179, 0.01209, 0.01227, 0.01236", \
-            "0.01494, 0.01459, 0.01444, 0.01452, 0.01469, 0.0148", \
-            "0.02061, 0.01989, 0.01935, 0.01922, 0.01926, 0.01936" \
+            "0.01173, 0.01195, 0.01237, 0.01257, 0.01264, 0.01274", \
+            "0.01136, 0.01152, 0.0119, 0.0122, 0.01235, 0.0124", \
+            "0.01151, 0.01156, 0.01182, 0.01211, 0.01228, 0.01237", \
+            "0.01482, 0.0145, 0.01442, 0.01455, 0.01471, 0.01482", \
+            "0.02053, 0.01983, 0.01931, 0.01923, 0.01929, 0.01938" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008708, 0.01376, 0.01419, 0.01443, 0.01456, 0.01458", \
-            "0.01303, 0.01323, 0.01369, 0.01402, 0.01414, 0.01415", \
-            "0.01305, 0.01313, 0.01347, 0.01382, 0.01398, 0.01401", \
-            "0.01561, 0.01542, 0.0156, 0.01591, 0.01609, 0.01617", \
-            "0.02125, 0.0207, 0.02032, 0.02042, 0.02057, 0.02067" \
+            "0.01356, 0.01378, 0.01422, 0.01446, 0.01463, 0.01469", \
+            "0.01314, 0.01327, 0.01372, 0.01405, 0.01419, 0.01426", \
+            "0.01315, 0.01319, 0.0135, 0.01384, 0.01402, 0.01411", \
+            "0.01616, 0.01584, 0.01576, 0.01594, 0.01613, 0.01624", \
+            "0.02173, 0.02108, 0.02057, 0.0205, 0.0206, 0.02071" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01071, 0.01095, 0.01145, 0.01188, 0.01199, 0.01212", \
-            "0.01062, 0.01074, 0.01117, 0.01162, 0.01196, 0.01204", \
-            "0.0109, 0.01081, 0.01101, 0.0114, 0.01174, 0.01188", \
-            "0.01484, 0.01395, 0.0134, 0.01332, 0.01352, 0.0137", \
-            "0.02155, 0.01987, 0.01854, 0.01803, 0.01795, 0.01807" \
+            "0.01077, 0.01096, 0.01146, 0.01188, 0.012, 0.01213", \
+            "0.01064, 0.01076, 0.01118, 0.01163, 0.01196, 0.01205", \
+            "0.0109, 0.01082, 0.01102, 0.01141, 0.01174, 0.01188", \
+            "0.0146, 0.01374, 0.01329, 0.0133, 0.01353, 0.01371", \
+            "0.02126, 0.01961, 0.01834, 0.01793, 0.01795, 0.01808" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0148, 0.01575, 0.01623, 0.0167, 0.01661, 0.01657", \
-            "0.0154, 0.01551, 0.01602, 0.01648, 0.01668, 0.0166", \
-            "0.01567, 0.01556, 0.01587, 0.01634, 0.01661, 0.01659", \
-            "0.0189, 0.01801, 0.01777, 0.01817, 0.01853, 0.01865", \
-            "0.02559, 0.02395, 0.02269, 0.02265, 0.02302, 0.02324" \
+            "0.0156, 0.01577, 0.01625, 0.01674, 0.01677, 0.0169", \
+            "0.01553, 0.01555, 0.01605, 0.01652, 0.01681, 0.01691", \
+            "0.01584, 0.01569, 0.01592, 0.01637, 0.0167, 0.01686", \
+            "0.01971, 0.01872, 0.01822, 0.01827, 0.01858, 0.01878", \
+            "0.02656, 0.02481, 0.02337, 0.02299, 0.0231, 0.02329" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008894, 0.009132, 0.009652, 0.01005, 0.01019, 0.01029", \
-            "0.008765, 0.008889, 0.009321, 0.009756, 0.0101, 0.01018", \
-            "0.009053, 0.008943, 0.009126, 0.009521, 0.009826, 0.009965", \
-            "0.01343, 0.01245, 0.01183, 0.01173, 0.01192, 0.01211", \
-            "0.02103, 0.01925, 0.01772, 0.01712, 0.01703, 0.01715" \
+            "0.008938, 0.009137, 0.009659, 0.01006, 0.0102, 0.0103", \
+            "0.008787, 0.0089, 0.009329, 0.009763, 0.0101, 0.01019", \
+            "0.009055, 0.008954, 0.009137, 0.009529, 0.009833, 0.009972", \
+            "0.01322, 0.01227, 0.01173, 0.01172, 0.01193, 0.01211", \
+            "0.02078, 0.01902, 0.01755, 0.01705, 0.01703, 0.01716" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01644, 0.01762, 0.01807, 0.01854, 0.01852, 0.01849", \
-            "0.01719, 0.0173, 0.01782, 0.01829, 0.01853, 0.01846", \
-            "0.01743, 0.01731, 0.01764, 0.01813, 0.01841, 0.0184", \
-            "0.02098, 0.02004, 0.01975, 0.02017, 0.02056, 0.02071", \
-            "0.02862, 0.0269, 0.02546, 0.02535, 0.02573, 0.02598" \
+            "0.01746, 0.01764, 0.0181, 0.01859, 0.01869, 0.01884", \
+            "0.01735, 0.01737, 0.01786, 0.01833, 0.01866, 0.01878", \
+            "0.01767, 0.0175, 0.01771, 0.01818, 0.01851, 0.01867", \
+            "0.02197, 0.0209, 0.02031, 0.02037, 0.02063, 0.02085", \
+            "0.02977, 0.02791, 0.02626, 0.02577, 0.02584, 0.02605" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008401, 0.008695, 0.009302, 0.009719, 0.009493, 0.009602", \
-            "0.007909, 0.007962, 0.008376, 0.008849, 0.009359, 0.009449", \
-            "0.00996, 0.009497, 0.009367, 0.009658, 0.009988, 0.01015", \
-            "0.02648, 0.02458, 0.02282, 0.02199, 0.02185, 0.02196", \
-            "0.05093, 0.04801, 0.0441, 0.04214, 0.04127, 0.04106" \
+            "0.008433, 0.0087, 0.009308, 0.009726, 0.0095, 0.009608", \
+            "0.00793, 0.007973, 0.008384, 0.008856, 0.009365, 0.009456", \
+            "0.009888, 0.009465, 0.009371, 0.009665, 0.009995, 0.01016", \
+            "0.02588, 0.02406, 0.02249, 0.02192, 0.02186, 0.02197", \
+            "0.05035, 0.04751, 0.04371, 0.04193, 0.04124, 0.04106" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01943, 0.02006, 0.02065, 0.02102, 0.02079, 0.02051", \
-            "0.01929, 0.01939, 0.01989, 0.02039, 0.02067, 0.02056", \
-            "0.02095, 0.02062, 0.02072, 0.02109, 0.02135, 0.02133", \
-            "0.03489, 0.03349, 0.03262, 0.03293, 0.03311, 0.03315", \
-            "0.05921, 0.0569, 0.05376, 0.05261, 0.05252, 0.05249" \
+            "0.01984, 0.02008, 0.02067, 0.02106, 0.02095, 0.02083", \
+            "0.01939, 0.01943, 0.01991, 0.02043, 0.0208, 0.02089", \
+            "0.02126, 0.02077, 0.02075, 0.02112, 0.02145, 0.02161", \
+            "0.03683, 0.03511, 0.03353, 0.03307, 0.03314, 0.03329", \
+            "0.06097, 0.05843, 0.05486, 0.05312, 0.05257, 0.05252" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01969, 0.0209, 0.02129, 0.02168, 0.0218, 0.02191", \
-            "0.02054, 0.02072, 0.02118, 0.02149, 0.02168, 0.02178", \
-            "0.0211, 0.02126, 0.0217, 0.0221, 0.02223, 0.02232", \
-            "0.02477, 0.02486, 0.02524, 0.02566, 0.0259, 0.02597", \
-            "0.02942, 0.02942, 0.02972, 0.03014, 0.03049, 0.03063" \
+            "0.02075, 0.02093, 0.02132, 0.02171, 0.02183, 0.02193", \
+            "0.02061, 0.02078, 0.02122, 0.02152, 0.0217, 0.0218", \
+            "0.02117, 0.02133, 0.02175, 0.02213, 0.02226, 0.02234", \
+            "0.02495, 0.02502, 0.02534, 0.02572, 0.02594, 0.02601", \
+            "0.02969, 0.02966, 0.0299, 0.03024, 0.03055, 0.03067" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0128, 0.01431, 0.01477, 0.01522, 0.01542, 0.01555", \
-            "0.01362, 0.01376, 0.0143, 0.01472, 0.01508, 0.01516", \
-            "0.01374, 0.01386, 0.01438, 0.01482, 0.01503, 0.01512", \
-            "0.01697, 0.01696, 0.01731, 0.01773, 0.018, 0.01812", \
-            "0.02164, 0.02153, 0.02174, 0.02209, 0.02234, 0.02249" \
+            "0.01417, 0.01433, 0.0148, 0.01524, 0.01544, 0.01557", \
+            "0.01372, 0.0138, 0.01433, 0.01474, 0.0151, 0.01518", \
+            "0.01383, 0.01392, 0.01442, 0.01485, 0.01505, 0.01514", \
+            "0.01696, 0.01698, 0.01736, 0.01778, 0.01803, 0.01815", \
+            "0.02159, 0.02149, 0.02173, 0.02212, 0.02239, 0.02252" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01404, 0.0148, 0.0153, 0.0157, 0.01565, 0.01575", \
-            "0.01422, 0.01434, 0.01478, 0.01517, 0.01552, 0.01561", \
-            "0.01553, 0.01538, 0.01553, 0.01588, 0.01611, 0.01623", \
-            "0.02563, 0.02472, 0.02403, 0.02382, 0.02388, 0.02397", \
-            "0.04017, 0.03872, 0.03691, 0.03614, 0.03588, 0.03584" \
+            "0.01459, 0.01481, 0.01532, 0.01572, 0.01566, 0.01577", \
+            "0.01427, 0.01437, 0.0148, 0.01519, 0.01553, 0.01563", \
+            "0.01553, 0.0154, 0.01556, 0.0159, 0.01613, 0.01625", \
+            "0.02541, 0.02454, 0.02392, 0.02382, 0.0239, 0.02399", \
+            "0.04002, 0.03858, 0.0368, 0.03608, 0.03589, 0.03587" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01612, 0.01719, 0.01771, 0.01812, 0.0181, 0.01803", \
-            "0.01646, 0.01657, 0.0171, 0.01755, 0.01787, 0.01786", \
-            "0.01735, 0.01724, 0.01755, 0.01796, 0.01819, 0.01822", \
-            "0.02593, 0.02522, 0.02496, 0.02533, 0.02556, 0.02564", \
-            "0.04043, 0.03921, 0.03775, 0.03735, 0.03743, 0.03749" \
+            "0.01701, 0.01721, 0.01773, 0.01815, 0.0182, 0.0182", \
+            "0.01656, 0.01661, 0.01712, 0.01758, 0.01795, 0.01803", \
+            "0.01754, 0.01734, 0.01759, 0.01798, 0.01825, 0.01838", \
+            "0.0269, 0.02604, 0.02545, 0.02543, 0.02559, 0.02572", \
+            "0.04128, 0.03996, 0.03829, 0.03762, 0.03748, 0.03752" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02712, 0.02602, 0.0261, 0.02704, 0.02745, 0.02751", \
-            "0.02778, 0.02611, 0.0259, 0.02665, 0.02737, 0.02764", \
-            "0.03165, 0.02861, 0.027, 0.02704, 0.02763, 0.02791", \
-            "0.05359, 0.04704, 0.03988, 0.03686, 0.0359, 0.03578", \
-            "0.08343, 0.07513, 0.06221, 0.05534, 0.05214, 0.05097" \
+            "0.02743, 0.02603, 0.02611, 0.02704, 0.02746, 0.02752", \
+            "0.02781, 0.02613, 0.02591, 0.02666, 0.02738, 0.02765", \
+            "0.03164, 0.02861, 0.027, 0.02704, 0.02763, 0.02792", \
+            "0.05327, 0.04676, 0.03968, 0.03679, 0.0359, 0.03579", \
+            "0.08304, 0.07476, 0.0619, 0.05514, 0.05208, 0.05097" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03263, 0.03237, 0.03181, 0.03261, 0.03273, 0.03253", \
-            "0.03493, 0.03231, 0.03162, 0.03238, 0.03292, 0.03265", \
-            "0.03861, 0.03485, 0.03266, 0.03284, 0.03332, 0.03326", \
-            "0.05908, 0.05252, 0.04448, 0.04201, 0.04166, 0.04162", \
-            "0.08846, 0.08043, 0.06663, 0.05969, 0.05751, 0.05697" \
+            "0.03488, 0.03239, 0.03184, 0.03265, 0.03304, 0.03347", \
+            "0.03515, 0.03244, 0.03166, 0.03242, 0.03317, 0.03345", \
+            "0.03886, 0.03504, 0.03274, 0.03288, 0.03347, 0.03384", \
+            "0.06014, 0.05348, 0.04516, 0.04225, 0.04173, 0.0418", \
+            "0.08965, 0.08156, 0.0676, 0.06031, 0.05772, 0.05705" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02479, 0.02365, 0.02376, 0.0247, 0.02515, 0.02512", \
-            "0.0254, 0.02372, 0.02351, 0.02427, 0.02498, 0.02523", \
-            "0.02955, 0.02642, 0.02469, 0.02467, 0.02528, 0.02556", \
-            "0.05345, 0.0468, 0.0391, 0.03575, 0.03462, 0.03443", \
-            "0.08643, 0.07816, 0.0645, 0.05672, 0.05303, 0.05163" \
+            "0.02503, 0.02365, 0.02377, 0.0247, 0.02516, 0.02513", \
+            "0.02543, 0.02374, 0.02352, 0.02428, 0.02499, 0.02524", \
+            "0.02955, 0.02642, 0.0247, 0.02468, 0.02529, 0.02557", \
+            "0.05316, 0.04655, 0.03892, 0.03569, 0.03462, 0.03444", \
+            "0.08608, 0.07784, 0.06424, 0.05655, 0.05298, 0.05163" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03474, 0.03479, 0.03419, 0.03499, 0.03518, 0.03507", \
-            "0.03729, 0.03466, 0.03396, 0.03473, 0.03528, 0.03503", \
-            "0.04111, 0.03731, 0.03503, 0.03518, 0.03567, 0.03561", \
-            "0.06331, 0.0567, 0.04817, 0.04537, 0.04493, 0.04487", \
-            "0.09591, 0.08793, 0.07351, 0.06555, 0.0629, 0.0622" \
+            "0.03729, 0.03481, 0.03422, 0.03504, 0.03548, 0.03607", \
+            "0.03755, 0.03482, 0.03401, 0.03477, 0.03554, 0.03584", \
+            "0.04144, 0.03756, 0.03513, 0.03523, 0.03583, 0.0362", \
+            "0.06457, 0.05784, 0.04898, 0.04569, 0.04504, 0.04507", \
+            "0.09729, 0.08924, 0.07462, 0.06627, 0.06316, 0.0623" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02401, 0.02282, 0.02305, 0.02405, 0.02418, 0.02428", \
-            "0.02545, 0.02342, 0.02278, 0.02342, 0.02413, 0.02441", \
-            "0.03766, 0.03339, 0.03004, 0.02897, 0.02912, 0.02937", \
-            "0.09883, 0.09077, 0.07837, 0.07094, 0.06702, 0.0655", \
-            "0.1859, 0.1762, 0.1552, 0.1383, 0.1282, 0.123" \
+            "0.02419, 0.02282, 0.02306, 0.02406, 0.02419, 0.02429", \
+            "0.02548, 0.02345, 0.02279, 0.02343, 0.02414, 0.02442", \
+            "0.03756, 0.03333, 0.03004, 0.02898, 0.02913, 0.02938", \
+            "0.09803, 0.09005, 0.07784, 0.07072, 0.067, 0.06551", \
+            "0.1851, 0.1755, 0.1546, 0.1378, 0.128, 0.123" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03848, 0.03748, 0.03708, 0.03786, 0.03785, 0.03691", \
-            "0.04064, 0.03785, 0.03684, 0.03751, 0.03804, 0.03774", \
-            "0.05197, 0.04733, 0.04347, 0.0427, 0.04283, 0.04264", \
-            "0.1077, 0.1, 0.08747, 0.08131, 0.07894, 0.07783", \
-            "0.1879, 0.179, 0.159, 0.1432, 0.136, 0.1328" \
+            "0.04001, 0.0375, 0.0371, 0.0379, 0.03816, 0.03786", \
+            "0.04094, 0.03798, 0.03687, 0.03755, 0.0383, 0.03856", \
+            "0.05254, 0.04768, 0.04359, 0.04273, 0.04299, 0.04329", \
+            "0.1102, 0.1023, 0.08913, 0.08197, 0.07902, 0.07808", \
+            "0.1904, 0.1813, 0.1608, 0.1445, 0.1363, 0.1329" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03711, 0.03812, 0.03813, 0.03879, 0.03934, 0.03954", \
-            "0.03966, 0.03831, 0.03844, 0.03926, 0.03984, 0.04002", \
-            "0.04246, 0.04108, 0.04115, 0.04193, 0.04264, 0.04284", \
-            "0.05365, 0.05198, 0.05167, 0.05232, 0.05305, 0.05331", \
-            "0.06718, 0.06512, 0.06441, 0.06485, 0.06543, 0.06573" \
+            "0.03955, 0.03814, 0.03816, 0.03882, 0.03937, 0.03958", \
+            "0.03979, 0.03839, 0.03848, 0.03929, 0.03986, 0.04006", \
+            "0.04253, 0.04115, 0.0412, 0.04197, 0.04267, 0.04287", \
+            "0.05391, 0.05221, 0.05182, 0.05241, 0.0531, 0.05335", \
+            "0.06756, 0.06548, 0.0647, 0.06501, 0.06551, 0.06579" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02965, 0.02993, 0.02936, 0.03019, 0.03071, 0.03083", \
-            "0.03214, 0.02967, 0.02925, 0.03003, 0.03098, 0.03118", \
-            "0.03408, 0.03161, 0.03117, 0.03199, 0.03274, 0.03297", \
-            "0.04478, 0.04201, 0.04107, 0.04162, 0.04226, 0.04257", \
-            "0.05848, 0.05534, 0.05387, 0.0541, 0.05456, 0.05489" \
+            "0.03244, 0.02994, 0.02939, 0.03021, 0.03073, 0.03084", \
+            "0.03231, 0.02974, 0.02928, 0.03006, 0.03099, 0.03119", \
+            "0.03417, 0.03167, 0.03122, 0.03202, 0.03277, 0.03299", \
+            "0.04473, 0.04198, 0.04106, 0.04166, 0.0423, 0.0426", \
+            "0.05834, 0.05522, 0.05378, 0.05408, 0.0546, 0.05492" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03056, 0.03047, 0.03059, 0.03142, 0.03176, 0.03191", \
-            "0.03255, 0.03087, 0.03061, 0.03134, 0.03198, 0.03222", \
-            "0.04006, 0.03723, 0.0356, 0.03545, 0.03588, 0.03611", \
-            "0.07624, 0.07138, 0.06502, 0.06163, 0.06004, 0.05941", \
-            "0.1265, 0.1207, 0.1098, 0.1016, 0.09679, 0.09435" \
+            "0.03187, 0.03048, 0.03061, 0.03144, 0.03178, 0.03194", \
+            "0.03264, 0.03092, 0.03063, 0.03136, 0.032, 0.03224", \
+            "0.04004, 0.03724, 0.03562, 0.03547, 0.0359, 0.03613", \
+            "0.07597, 0.07113, 0.06483, 0.06156, 0.06005, 0.05943", \
+            "0.1263, 0.1205, 0.1097, 0.1014, 0.09676, 0.09437" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03406, 0.0337, 0.03322, 0.03402, 0.03428, 0.03387", \
-            "0.03639, 0.03376, 0.03304, 0.03377, 0.03451, 0.03446", \
-            "0.04302, 0.03947, 0.03732, 0.03734, 0.03779, 0.03781", \
-            "0.07623, 0.07102, 0.06427, 0.06147, 0.0606, 0.0602", \
-            "0.1232, 0.1172, 0.1064, 0.09867, 0.09526, 0.09386" \
+            "0.03622, 0.03372, 0.03325, 0.03406, 0.03445, 0.03435", \
+            "0.03663, 0.03386, 0.03307, 0.0338, 0.03465, 0.03488", \
+            "0.04335, 0.03967, 0.0374, 0.03738, 0.03788, 0.03814", \
+            "0.07749, 0.07216, 0.06509, 0.06181, 0.06066, 0.06034", \
+            "0.1244, 0.1183, 0.1073, 0.09927, 0.09545, 0.09392" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01783, 0.02005, 0.02067, 0.02154, 0.02195, 0.02204", \
-            "0.02016, 0.0199, 0.02044, 0.02128, 0.02183, 0.02203", \
-            "0.02093, 0.02018, 0.02025, 0.02089, 0.02146, 0.02175", \
-            "0.02743, 0.02451, 0.02274, 0.02237, 0.02264, 0.02298", \
-            "0.03738, 0.03266, 0.02846, 0.02694, 0.02658, 0.02671" \
+            "0.02021, 0.02006, 0.02067, 0.02155, 0.02195, 0.02205", \
+            "0.02018, 0.01992, 0.02044, 0.02129, 0.02184, 0.02204", \
+            "0.02094, 0.0202, 0.02027, 0.0209, 0.02147, 0.02175", \
+            "0.02726, 0.02437, 0.02266, 0.02236, 0.02265, 0.02299", \
+            "0.03714, 0.03245, 0.0283, 0.02686, 0.02658, 0.02672" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01473, 0.02471, 0.02506, 0.02587, 0.02604, 0.02588", \
-            "0.02522, 0.02446, 0.02491, 0.02575, 0.02611, 0.026", \
-            "0.02607, 0.0248, 0.02476, 0.0255, 0.02598, 0.02595", \
-            "0.03203, 0.02886, 0.02687, 0.02686, 0.0273, 0.02749", \
-            "0.04182, 0.03709, 0.03237, 0.03114, 0.0312, 0.03144" \
+            "0.02557, 0.02473, 0.02509, 0.02592, 0.0263, 0.02659", \
+            "0.02552, 0.02461, 0.02494, 0.02579, 0.02633, 0.02659", \
+            "0.02626, 0.02493, 0.02481, 0.02553, 0.02613, 0.02645", \
+            "0.03268, 0.02942, 0.0272, 0.02696, 0.02736, 0.02773", \
+            "0.0426, 0.03781, 0.0329, 0.03143, 0.03128, 0.03151" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01647, 0.01823, 0.01885, 0.01974, 0.02017, 0.02022", \
-            "0.01831, 0.01806, 0.0186, 0.01944, 0.02002, 0.02022", \
-            "0.01912, 0.01834, 0.01838, 0.01901, 0.01957, 0.01987", \
-            "0.02622, 0.02314, 0.02115, 0.0207, 0.02093, 0.02126", \
-            "0.03723, 0.03236, 0.02769, 0.02593, 0.02548, 0.02557" \
+            "0.01836, 0.01823, 0.01885, 0.01975, 0.02017, 0.02022", \
+            "0.01833, 0.01808, 0.01861, 0.01945, 0.02003, 0.02022", \
+            "0.01914, 0.01836, 0.0184, 0.01902, 0.01958, 0.01988", \
+            "0.02607, 0.02302, 0.02109, 0.02069, 0.02094, 0.02127", \
+            "0.03703, 0.03218, 0.02755, 0.02587, 0.02548, 0.02558" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01571, 0.02659, 0.02693, 0.02775, 0.02797, 0.0278", \
-            "0.02703, 0.02628, 0.02673, 0.02759, 0.028, 0.02788", \
-            "0.02789, 0.0266, 0.02655, 0.0273, 0.02779, 0.02778", \
-            "0.03429, 0.03103, 0.02884, 0.02879, 0.02923, 0.02942", \
-            "0.04516, 0.04033, 0.03518, 0.03369, 0.0337, 0.03392" \
+            "0.02745, 0.02661, 0.02696, 0.02781, 0.02823, 0.02851", \
+            "0.02738, 0.02646, 0.02678, 0.02764, 0.02822, 0.02847", \
+            "0.02814, 0.02678, 0.02662, 0.02735, 0.02795, 0.02828", \
+            "0.0351, 0.03172, 0.02927, 0.02892, 0.02931, 0.02967", \
+            "0.0461, 0.0412, 0.03581, 0.03406, 0.0338, 0.03402" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01671, 0.01781, 0.01861, 0.01945, 0.01956, 0.01965", \
-            "0.01763, 0.01726, 0.0177, 0.01854, 0.01936, 0.01957", \
-            "0.02037, 0.01904, 0.01852, 0.01887, 0.01944, 0.01979", \
-            "0.04047, 0.03616, 0.03219, 0.03035, 0.02985, 0.02995", \
-            "0.07044, 0.06426, 0.05582, 0.05135, 0.04913, 0.04838" \
+            "0.01792, 0.01782, 0.01862, 0.01946, 0.01957, 0.01965", \
+            "0.01765, 0.01728, 0.01771, 0.01854, 0.01937, 0.01958", \
+            "0.02036, 0.01904, 0.01852, 0.01888, 0.01945, 0.0198", \
+            "0.04002, 0.03578, 0.03196, 0.0303, 0.02986, 0.02996", \
+            "0.06999, 0.06385, 0.05551, 0.05118, 0.0491, 0.04839" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02241, 0.02903, 0.02955, 0.03037, 0.03035, 0.02989", \
-            "0.02919, 0.02842, 0.02885, 0.02964, 0.03018, 0.03001", \
-            "0.03178, 0.0301, 0.02952, 0.03003, 0.0305, 0.03049", \
-            "0.05021, 0.04598, 0.04195, 0.04084, 0.04065, 0.04061", \
-            "0.07899, 0.07313, 0.06462, 0.06064, 0.05928, 0.05887" \
+            "0.02988, 0.02904, 0.02957, 0.03043, 0.03061, 0.03057", \
+            "0.02954, 0.02856, 0.02889, 0.02968, 0.03041, 0.03063", \
+            "0.03213, 0.03027, 0.02957, 0.03007, 0.03068, 0.03102", \
+            "0.05178, 0.04726, 0.04267, 0.04096, 0.04071, 0.04089", \
+            "0.08044, 0.07442, 0.06553, 0.06109, 0.05935, 0.05894" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01982, 0.02974, 0.03028, 0.03092, 0.03139, 0.03179", \
-            "0.02966, 0.02957, 0.03021, 0.03091, 0.03127, 0.03147", \
-            "0.03041, 0.03025, 0.03084, 0.03161, 0.03209, 0.0323", \
-            "0.03446, 0.03418, 0.03461, 0.03535, 0.03589, 0.03613", \
-            "0.03952, 0.03905, 0.03929, 0.03998, 0.04054, 0.04085" \
+            "0.02995, 0.02977, 0.03032, 0.03095, 0.03142, 0.03182", \
+            "0.02985, 0.02966, 0.03025, 0.03094, 0.0313, 0.0315", \
+            "0.03049, 0.03032, 0.03089, 0.03165, 0.03212, 0.03233", \
+            "0.03459, 0.0343, 0.0347, 0.03541, 0.03593, 0.03616", \
+            "0.03974, 0.03925, 0.03945, 0.04006, 0.0406, 0.04089" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01183, 0.02308, 0.02346, 0.0242, 0.02474, 0.02494", \
-            "0.02333, 0.02258, 0.02309, 0.02387, 0.02451, 0.02471", \
-            "0.02364, 0.02282, 0.02328, 0.02412, 0.02457, 0.02477", \
-            "0.02702, 0.0261, 0.02635, 0.02713, 0.02768, 0.02793", \
-            "0.03208, 0.03097, 0.03096, 0.03161, 0.03216, 0.03247" \
+            "0.02392, 0.02309, 0.02348, 0.02423, 0.02476, 0.02496", \
+            "0.02358, 0.02271, 0.02312, 0.02389, 0.02453, 0.02473", \
+            "0.02375, 0.0229, 0.02332, 0.02415, 0.02459, 0.02479", \
+            "0.02705, 0.02614, 0.0264, 0.02718, 0.02772, 0.02796", \
+            "0.03204, 0.03094, 0.03097, 0.03164, 0.03221, 0.0325" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01826, 0.02378, 0.02445, 0.02519, 0.02547, 0.02572", \
-            "0.02364, 0.02341, 0.02396, 0.02472, 0.02532, 0.02552", \
-            "0.02539, 0.02464, 0.02468, 0.02524, 0.02577, 0.02604", \
-            "0.03746, 0.03517, 0.0334, 0.03285, 0.03287, 0.03304", \
-            "0.05498, 0.05166, 0.04756, 0.04566, 0.04484, 0.04462" \
+            "0.02394, 0.02379, 0.02447, 0.02521, 0.02549, 0.02574", \
+            "0.02375, 0.02347, 0.02398, 0.02474, 0.02533, 0.02554", \
+            "0.02543, 0.02468, 0.02471, 0.02526, 0.02579, 0.02606", \
+            "0.0373, 0.03504, 0.03333, 0.03286, 0.0329, 0.03306", \
+            "0.05486, 0.05155, 0.04748, 0.04562, 0.04485, 0.04464" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01712, 0.02605, 0.0265, 0.02729, 0.02755, 0.02741", \
-            "0.02626, 0.0255, 0.02597, 0.02675, 0.02734, 0.02736", \
-            "0.02771, 0.02646, 0.0264, 0.02708, 0.02754, 0.02763", \
-            "0.03862, 0.03604, 0.03415, 0.03399, 0.03417, 0.03427", \
-            "0.05553, 0.05205, 0.04779, 0.04613, 0.04572, 0.04567" \
+            "0.0269, 0.02607, 0.02653, 0.02733, 0.02769, 0.02776", \
+            "0.02656, 0.02563, 0.026, 0.02679, 0.02747, 0.02768", \
+            "0.02794, 0.02659, 0.02644, 0.02711, 0.02763, 0.0279", \
+            "0.03941, 0.0367, 0.03453, 0.03407, 0.03421, 0.03443", \
+            "0.05624, 0.05268, 0.04825, 0.04636, 0.04578, 0.04572" \
           );
         }
       }

@@ -201,21 +201,21 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1767, 0.1767, 0.1772, 0.1779, 0.1784, 0.1781", \
-            "0.1745, 0.1746, 0.175, 0.1757, 0.1781, 0.1804", \
-            "0.1952, 0.1953, 0.1959, 0.1967, 0.1977, 0.1955", \
-            "0.35, 0.3504, 0.3517, 0.3539, 0.3556, 0.3567", \
-            "0.5825, 0.5827, 0.5837, 0.5856, 0.588, 0.5901" \
+            "0.1745, 0.1745, 0.175, 0.1757, 0.1781, 0.1804", \
+            "0.1955, 0.1956, 0.196, 0.1967, 0.1977, 0.1955", \
+            "0.3543, 0.3543, 0.3547, 0.3553, 0.3558, 0.3568", \
+            "0.588, 0.588, 0.5883, 0.5889, 0.5893, 0.5904" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1804, 0.1804, 0.181, 0.1817, 0.1821, 0.1814", \
-            "0.1782, 0.1783, 0.1789, 0.1795, 0.1818, 0.1836", \
-            "0.1989, 0.1991, 0.1998, 0.2005, 0.2013, 0.1981", \
-            "0.3536, 0.354, 0.3554, 0.3576, 0.3592, 0.3601", \
-            "0.586, 0.5862, 0.5872, 0.5892, 0.5916, 0.5925" \
+            "0.1804, 0.1804, 0.181, 0.1817, 0.1822, 0.1816", \
+            "0.1782, 0.1783, 0.1789, 0.1796, 0.1818, 0.1837", \
+            "0.1993, 0.1993, 0.1999, 0.2005, 0.2013, 0.1982", \
+            "0.3579, 0.3579, 0.3584, 0.359, 0.3594, 0.3602", \
+            "0.5915, 0.5915, 0.5919, 0.5925, 0.5928, 0.5928" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1019, 0.1158, 0.1163, 0.1167, 0.1165, 0.1183", \
+            "0.1157, 0.1159, 0.1163, 0.1167, 0.1165, 0.1183", \
             "0.1128, 0.1129, 0.1132, 0.1134, 0.1143, 0.1144", \
-            "0.1113, 0.1114, 0.1117, 0.1122, 0.113, 0.1131", \
-            "0.1219, 0.1222, 0.1229, 0.1235, 0.1237, 0.1239", \
-            "0.1493, 0.1496, 0.1503, 0.1513, 0.1517, 0.1519" \
+            "0.1112, 0.1114, 0.1117, 0.1122, 0.1131, 0.1132", \
+            "0.1226, 0.1228, 0.1231, 0.1235, 0.1238, 0.124", \
+            "0.1507, 0.1509, 0.1512, 0.1515, 0.1518, 0.1519" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1096, 0.1183, 0.1187, 0.1191, 0.1189, 0.1204", \
-            "0.1151, 0.1153, 0.1157, 0.1159, 0.1167, 0.1167", \
-            "0.1136, 0.1138, 0.1142, 0.1147, 0.1154, 0.1154", \
-            "0.1243, 0.1246, 0.1253, 0.1259, 0.1262, 0.1262", \
-            "0.1516, 0.1519, 0.1528, 0.1537, 0.1541, 0.1542" \
+            "0.1181, 0.1183, 0.1187, 0.1192, 0.1189, 0.1205", \
+            "0.1151, 0.1153, 0.1158, 0.1159, 0.1168, 0.1168", \
+            "0.1136, 0.1138, 0.1143, 0.1147, 0.1155, 0.1155", \
+            "0.125, 0.1252, 0.1256, 0.126, 0.1262, 0.1263", \
+            "0.1531, 0.1532, 0.1536, 0.154, 0.1542, 0.1543" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1437, 0.144, 0.1445, 0.1452, 0.1448, 0.1449", \
-            "0.1402, 0.1404, 0.1408, 0.1415, 0.1431, 0.1406", \
-            "0.1419, 0.142, 0.1424, 0.143, 0.1442, 0.1459", \
-            "0.1839, 0.1843, 0.1854, 0.1868, 0.1877, 0.1875", \
-            "0.2631, 0.2634, 0.2645, 0.2662, 0.2673, 0.2678" \
+            "0.1441, 0.1441, 0.1445, 0.1452, 0.1448, 0.1449", \
+            "0.1402, 0.1403, 0.1407, 0.1415, 0.1431, 0.1406", \
+            "0.1419, 0.142, 0.1425, 0.1431, 0.1442, 0.1459", \
+            "0.186, 0.1861, 0.1865, 0.187, 0.1878, 0.1875", \
+            "0.2663, 0.2664, 0.2668, 0.2673, 0.2675, 0.2678" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1465, 0.1471, 0.1477, 0.1483, 0.1479, 0.1479", \
-            "0.1432, 0.1434, 0.144, 0.1446, 0.1458, 0.1438", \
-            "0.1449, 0.1451, 0.1456, 0.1462, 0.147, 0.1481", \
-            "0.1869, 0.1873, 0.1886, 0.1899, 0.1907, 0.1907", \
-            "0.266, 0.2663, 0.2675, 0.2692, 0.2703, 0.2707" \
+            "0.1468, 0.1472, 0.1477, 0.1484, 0.148, 0.1481", \
+            "0.1431, 0.1434, 0.1439, 0.1447, 0.1458, 0.1439", \
+            "0.1449, 0.1451, 0.1457, 0.1462, 0.1471, 0.1482", \
+            "0.189, 0.1891, 0.1897, 0.1901, 0.1908, 0.1907", \
+            "0.2692, 0.2694, 0.2698, 0.2703, 0.2705, 0.2708" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1827, 0.1828, 0.1835, 0.1845, 0.1853, 0.1847", \
-            "0.1805, 0.1806, 0.1814, 0.1817, 0.184, 0.1861", \
-            "0.2012, 0.2014, 0.2022, 0.2033, 0.2047, 0.2008", \
-            "0.3562, 0.3567, 0.3585, 0.3609, 0.3631, 0.3632", \
-            "0.5885, 0.5888, 0.5902, 0.5927, 0.5952, 0.5969" \
+            "0.1827, 0.1828, 0.1835, 0.1846, 0.1853, 0.1847", \
+            "0.1805, 0.1806, 0.1814, 0.1818, 0.184, 0.1861", \
+            "0.2015, 0.2016, 0.2023, 0.2033, 0.2047, 0.2009", \
+            "0.3601, 0.3602, 0.3607, 0.3616, 0.3631, 0.3632", \
+            "0.5937, 0.5937, 0.5942, 0.595, 0.5958, 0.597" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1872, 0.1872, 0.1879, 0.1887, 0.1891, 0.188", \
-            "0.185, 0.185, 0.1858, 0.186, 0.1883, 0.1901", \
-            "0.2058, 0.2059, 0.2066, 0.2075, 0.2081, 0.2049", \
-            "0.3606, 0.361, 0.3628, 0.3651, 0.3669, 0.3667", \
-            "0.5928, 0.5929, 0.5944, 0.5968, 0.5991, 0.5999" \
+            "0.1872, 0.1872, 0.188, 0.1888, 0.1893, 0.1885", \
+            "0.185, 0.185, 0.1858, 0.1861, 0.1884, 0.1904", \
+            "0.2061, 0.206, 0.2067, 0.2076, 0.2081, 0.2052", \
+            "0.3645, 0.3644, 0.365, 0.3657, 0.3669, 0.3668", \
+            "0.598, 0.5979, 0.5984, 0.5991, 0.5997, 0.6" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.098, 0.1198, 0.1204, 0.1208, 0.1211, 0.1215", \
-            "0.1166, 0.1168, 0.1174, 0.1181, 0.1184, 0.1187", \
-            "0.1151, 0.1153, 0.1158, 0.1164, 0.1173, 0.1177", \
-            "0.1259, 0.1263, 0.127, 0.1276, 0.1279, 0.128", \
-            "0.1533, 0.1537, 0.1546, 0.1556, 0.156, 0.1561" \
+            "0.1196, 0.1199, 0.1204, 0.1209, 0.1211, 0.1215", \
+            "0.1166, 0.1168, 0.1174, 0.1182, 0.1185, 0.1187", \
+            "0.1151, 0.1153, 0.1158, 0.1164, 0.1173, 0.1178", \
+            "0.1265, 0.1267, 0.1271, 0.1277, 0.1279, 0.128", \
+            "0.1545, 0.1547, 0.1552, 0.1557, 0.156, 0.1561" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1033, 0.1226, 0.1232, 0.1236, 0.1236, 0.1237", \
-            "0.1192, 0.1196, 0.1202, 0.1209, 0.121, 0.1211", \
-            "0.1178, 0.1181, 0.1186, 0.1192, 0.1198, 0.1202", \
-            "0.1287, 0.129, 0.1298, 0.1303, 0.1305, 0.1306", \
-            "0.156, 0.1564, 0.1574, 0.1582, 0.1586, 0.1586" \
+            "0.1223, 0.1227, 0.1233, 0.1236, 0.1237, 0.1239", \
+            "0.1193, 0.1196, 0.1202, 0.121, 0.1211, 0.1213", \
+            "0.1179, 0.1181, 0.1187, 0.1192, 0.1199, 0.1203", \
+            "0.1292, 0.1294, 0.1299, 0.1304, 0.1306, 0.1307", \
+            "0.1572, 0.1574, 0.1579, 0.1584, 0.1586, 0.1587" \
           );
         }
       }

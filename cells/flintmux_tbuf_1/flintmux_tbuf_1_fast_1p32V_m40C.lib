@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005312, 0.005813, 0.00629, 0.006618, 0.006581, 0.006492", \
-            "0.005282, 0.005538, 0.006062, 0.006654, 0.006321, 0.006359", \
-            "0.01018, 0.01015, 0.01048, 0.01095, 0.01128, 0.01139", \
-            "0.03793, 0.03705, 0.03613, 0.0359, 0.03604, 0.03618", \
-            "0.07624, 0.07504, 0.07298, 0.07157, 0.07094, 0.07076" \
+            "0.005312, 0.005813, 0.006291, 0.00662, 0.006584, 0.006495", \
+            "0.005281, 0.005538, 0.006062, 0.006655, 0.006324, 0.006362", \
+            "0.01009, 0.01011, 0.01048, 0.01095, 0.01128, 0.01139", \
+            "0.03754, 0.03673, 0.03598, 0.03588, 0.03604, 0.03618", \
+            "0.07581, 0.07467, 0.07274, 0.07148, 0.07094, 0.07076" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01372, 0.01422, 0.01466, 0.01478, 0.01432, 0.01441", \
-            "0.01375, 0.01406, 0.01458, 0.01488, 0.01484, 0.01472", \
-            "0.01813, 0.01827, 0.01881, 0.0193, 0.01951, 0.01949", \
-            "0.04506, 0.04447, 0.04411, 0.04449, 0.04483, 0.04494", \
-            "0.08388, 0.08297, 0.0813, 0.08041, 0.08025, 0.08023" \
+            "0.01372, 0.01422, 0.01466, 0.01481, 0.01444, 0.01468", \
+            "0.01375, 0.01406, 0.01459, 0.01491, 0.01494, 0.01498", \
+            "0.01835, 0.01835, 0.01881, 0.01931, 0.01958, 0.0197", \
+            "0.0462, 0.04537, 0.04449, 0.04451, 0.04484, 0.04503", \
+            "0.08512, 0.08401, 0.08193, 0.0806, 0.08026, 0.08025" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01959, 0.0196, 0.01958, 0.01943, 0.01952, 0.01952", \
-            "0.02016, 0.02017, 0.02022, 0.02015, 0.02014, 0.02013", \
-            "0.02512, 0.02524, 0.02518, 0.02517, 0.02516, 0.02515", \
-            "0.0486, 0.05028, 0.05024, 0.04894, 0.04887, 0.04884", \
-            "0.08001, 0.08365, 0.08721, 0.08321, 0.08129, 0.08111" \
+            "0.02019, 0.02017, 0.02022, 0.02015, 0.02014, 0.02014", \
+            "0.02591, 0.02553, 0.0252, 0.02517, 0.02516, 0.02516", \
+            "0.05206, 0.0524, 0.05106, 0.04907, 0.04888, 0.04884", \
+            "0.08527, 0.08724, 0.08806, 0.08342, 0.08132, 0.08111" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0195, 0.0195, 0.0195, 0.01926, 0.01878, 0.01935", \
-            "0.01994, 0.01996, 0.02, 0.02025, 0.0201, 0.0201", \
-            "0.02358, 0.02402, 0.02452, 0.02458, 0.02454, 0.02454", \
-            "0.04408, 0.04455, 0.04575, 0.04723, 0.04773, 0.04775", \
-            "0.07511, 0.07552, 0.0764, 0.07776, 0.07898, 0.07928" \
+            "0.01996, 0.01997, 0.02, 0.02025, 0.0201, 0.0201", \
+            "0.02455, 0.02456, 0.02458, 0.02458, 0.02454, 0.02454", \
+            "0.04754, 0.04755, 0.0476, 0.04767, 0.04774, 0.04775", \
+            "0.07909, 0.0791, 0.0791, 0.07917, 0.07923, 0.07929" \
           );
         }
       }

@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003941, 0.004269, 0.00453, 0.00461, 0.004272, 0.004273", \
-            "0.003456, 0.003704, 0.004059, 0.00433, 0.004373, 0.004387", \
-            "0.003477, 0.003601, 0.003891, 0.004134, 0.00423, 0.004265", \
-            "0.006447, 0.00637, 0.006465, 0.006715, 0.006912, 0.007008", \
-            "0.0118, 0.01151, 0.0114, 0.01156, 0.01177, 0.0119" \
+            "0.003942, 0.004269, 0.00453, 0.00461, 0.004273, 0.004274", \
+            "0.003456, 0.003704, 0.004059, 0.004331, 0.004374, 0.004388", \
+            "0.003464, 0.0036, 0.003891, 0.004134, 0.004231, 0.004266", \
+            "0.006294, 0.006275, 0.006452, 0.006715, 0.006912, 0.007009", \
+            "0.01163, 0.01139, 0.01135, 0.01156, 0.01177, 0.0119" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009005, 0.009328, 0.009499, 0.009524, 0.009386, 0.009342", \
-            "0.008583, 0.008862, 0.009172, 0.009268, 0.009293, 0.009275", \
-            "0.008541, 0.008723, 0.009043, 0.009245, 0.009298, 0.009278", \
-            "0.0109, 0.01103, 0.01141, 0.01174, 0.01192, 0.01196", \
-            "0.01639, 0.01625, 0.01633, 0.01667, 0.01693, 0.01704" \
+            "0.009006, 0.009328, 0.009502, 0.009539, 0.009431, 0.009439", \
+            "0.008584, 0.008862, 0.009174, 0.009283, 0.009338, 0.009371", \
+            "0.008554, 0.008723, 0.009044, 0.009254, 0.009335, 0.009365", \
+            "0.01125, 0.01121, 0.01142, 0.01174, 0.01194, 0.01202", \
+            "0.01677, 0.0165, 0.01639, 0.01667, 0.01694, 0.01707" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01242, 0.0124, 0.01247, 0.01206, 0.01231, 0.01231", \
-            "0.01212, 0.01212, 0.01209, 0.01211, 0.01211, 0.01211", \
-            "0.01224, 0.01233, 0.01235, 0.01233, 0.01233, 0.01233", \
-            "0.0147, 0.01505, 0.01528, 0.01532, 0.01532, 0.01531", \
-            "0.0202, 0.02079, 0.02022, 0.02015, 0.02014, 0.02013" \
+            "0.01242, 0.0124, 0.01247, 0.01206, 0.01232, 0.01231", \
+            "0.01212, 0.01212, 0.01209, 0.01212, 0.01212, 0.01211", \
+            "0.01235, 0.01234, 0.01235, 0.01233, 0.01233, 0.01233", \
+            "0.01577, 0.01553, 0.01534, 0.01532, 0.01532, 0.01532", \
+            "0.0212, 0.02111, 0.02028, 0.02016, 0.02014, 0.02013" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           values ( \
             "0.01242, 0.01242, 0.01241, 0.01217, 0.01226, 0.01226", \
             "0.01213, 0.01213, 0.01211, 0.01197, 0.01197, 0.01197", \
-            "0.01218, 0.01227, 0.01229, 0.01229, 0.01229, 0.01229", \
-            "0.01361, 0.01406, 0.01477, 0.01497, 0.01498, 0.01498", \
-            "0.01796, 0.01829, 0.01896, 0.01953, 0.01962, 0.01962" \
+            "0.01229, 0.01229, 0.01229, 0.01229, 0.01229, 0.01229", \
+            "0.01494, 0.01495, 0.01497, 0.01498, 0.01498, 0.01498", \
+            "0.01955, 0.01956, 0.01959, 0.01961, 0.01962, 0.01962" \
           );
         }
       }

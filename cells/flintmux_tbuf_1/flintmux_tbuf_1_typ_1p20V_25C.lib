@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0046, 0.005021, 0.005363, 0.005569, 0.005391, 0.005284", \
-            "0.004076, 0.004346, 0.00479, 0.005237, 0.00524, 0.005255", \
-            "0.004985, 0.005081, 0.005411, 0.00573, 0.005922, 0.005989", \
-            "0.01398, 0.01367, 0.01358, 0.01384, 0.01412, 0.01428", \
-            "0.02773, 0.02706, 0.02641, 0.0263, 0.02646, 0.02662" \
+            "0.0046, 0.005021, 0.005364, 0.00557, 0.005393, 0.005286", \
+            "0.004076, 0.004346, 0.00479, 0.005238, 0.005242, 0.005257", \
+            "0.004945, 0.00507, 0.005411, 0.00573, 0.005923, 0.00599", \
+            "0.01374, 0.01349, 0.01353, 0.01384, 0.01412, 0.01429", \
+            "0.02747, 0.02685, 0.02629, 0.02628, 0.02646, 0.02662" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01119, 0.0116, 0.01188, 0.01193, 0.01115, 0.01189", \
-            "0.01074, 0.01107, 0.01147, 0.01182, 0.01185, 0.01179", \
-            "0.01145, 0.01165, 0.01206, 0.01238, 0.01248, 0.01241", \
-            "0.01979, 0.0197, 0.02007, 0.02058, 0.02089, 0.02099", \
-            "0.03394, 0.0335, 0.03312, 0.03332, 0.03366, 0.03383" \
+            "0.01119, 0.0116, 0.01188, 0.01195, 0.01123, 0.01207", \
+            "0.01074, 0.01107, 0.01148, 0.01184, 0.01192, 0.01196", \
+            "0.01151, 0.01166, 0.01206, 0.01239, 0.01253, 0.01256", \
+            "0.02046, 0.02015, 0.02015, 0.02058, 0.02091, 0.02107", \
+            "0.03467, 0.03405, 0.03336, 0.03334, 0.03366, 0.03386" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01572, 0.01572, 0.01568, 0.01536, 0.01566, 0.01566", \
+            "0.01572, 0.01572, 0.01567, 0.01536, 0.01567, 0.01566", \
             "0.01553, 0.01553, 0.01559, 0.01565, 0.01565, 0.01564", \
-            "0.01661, 0.01677, 0.01681, 0.01685, 0.01685, 0.01685", \
-            "0.02459, 0.02532, 0.02505, 0.02518, 0.02517, 0.02516", \
-            "0.03717, 0.03868, 0.03832, 0.03715, 0.03708, 0.03706" \
+            "0.01692, 0.01683, 0.01681, 0.01685, 0.01685, 0.01685", \
+            "0.0265, 0.02634, 0.02534, 0.02519, 0.02517, 0.02516", \
+            "0.03959, 0.03974, 0.03853, 0.03719, 0.03708, 0.03706" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01566, 0.01566, 0.01565, 0.01546, 0.0151, 0.01516", \
-            "0.01546, 0.01546, 0.01551, 0.01582, 0.01586, 0.01587", \
-            "0.01615, 0.01638, 0.01655, 0.01658, 0.01664, 0.01664", \
-            "0.02214, 0.02259, 0.02365, 0.02439, 0.0245, 0.0245", \
-            "0.03339, 0.03375, 0.03454, 0.03558, 0.03607, 0.03612" \
+            "0.01566, 0.01566, 0.01564, 0.01546, 0.0151, 0.01516", \
+            "0.01546, 0.01546, 0.01551, 0.01582, 0.01586, 0.01586", \
+            "0.01653, 0.01654, 0.01655, 0.01658, 0.01664, 0.01664", \
+            "0.02441, 0.02442, 0.02446, 0.02447, 0.0245, 0.0245", \
+            "0.03599, 0.03599, 0.03601, 0.03607, 0.03611, 0.03612" \
           );
         }
       }

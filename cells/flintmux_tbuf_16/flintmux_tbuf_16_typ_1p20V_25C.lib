@@ -228,22 +228,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03815, 0.04073, 0.04271, 0.04312, 0.04279, 0.0428", \
-            "0.03485, 0.03676, 0.03925, 0.04072, 0.04115, 0.04128", \
-            "0.03723, 0.03778, 0.03964, 0.04157, 0.04256, 0.04295", \
-            "0.07476, 0.07335, 0.07352, 0.07507, 0.07682, 0.0778", \
-            "0.1316, 0.1294, 0.129, 0.1305, 0.1325, 0.1339" \
+            "0.03816, 0.04073, 0.04272, 0.04313, 0.0428, 0.04281", \
+            "0.03486, 0.03676, 0.03926, 0.04073, 0.04115, 0.04129", \
+            "0.03684, 0.03764, 0.03964, 0.04158, 0.04257, 0.04296", \
+            "0.07255, 0.07164, 0.0728, 0.07503, 0.07683, 0.07781", \
+            "0.1294, 0.1277, 0.128, 0.1302, 0.1325, 0.1339" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06604, 0.06982, 0.07177, 0.07173, 0.07053, 0.06905", \
-            "0.06373, 0.06622, 0.06886, 0.06968, 0.06925, 0.06773", \
-            "0.06559, 0.06682, 0.0692, 0.07084, 0.07083, 0.06964", \
-            "0.09747, 0.09626, 0.09988, 0.1039, 0.1054, 0.105", \
-            "0.1561, 0.1543, 0.1554, 0.1597, 0.1629, 0.1637" \
+            "0.06666, 0.06982, 0.0718, 0.07219, 0.07179, 0.07192", \
+            "0.06396, 0.06624, 0.06888, 0.07001, 0.0705, 0.07059", \
+            "0.06701, 0.06719, 0.0692, 0.07104, 0.07184, 0.07226", \
+            "0.1052, 0.102, 0.1017, 0.104, 0.1059, 0.1069", \
+            "0.1634, 0.1598, 0.1584, 0.1603, 0.163, 0.1646" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06513, 0.06518, 0.06513, 0.06456, 0.06501, 0.06528", \
-            "0.06424, 0.06422, 0.06416, 0.06353, 0.06351, 0.06385", \
-            "0.06506, 0.06517, 0.06507, 0.06504, 0.06504, 0.06527", \
-            "0.07404, 0.07475, 0.07591, 0.07642, 0.07633, 0.07637", \
-            "0.09163, 0.09217, 0.09345, 0.09443, 0.09449, 0.09445" \
+            "0.06518, 0.06518, 0.06513, 0.06457, 0.06501, 0.06528", \
+            "0.06424, 0.06422, 0.06416, 0.06354, 0.06351, 0.06385", \
+            "0.06519, 0.06519, 0.06507, 0.06504, 0.06505, 0.06527", \
+            "0.07634, 0.07632, 0.07628, 0.07642, 0.07633, 0.07637", \
+            "0.0949, 0.09487, 0.09479, 0.0946, 0.09449, 0.09445" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06769, 0.06841, 0.06844, 0.06814, 0.06818, 0.06819", \
-            "0.06704, 0.06714, 0.06714, 0.06787, 0.06786, 0.06786", \
-            "0.06872, 0.06904, 0.06916, 0.06923, 0.06924, 0.06925", \
-            "0.0916, 0.09332, 0.09613, 0.09788, 0.09821, 0.0983", \
-            "0.1382, 0.1397, 0.1421, 0.145, 0.1465, 0.147" \
+            "0.0684, 0.06841, 0.06844, 0.06814, 0.06818, 0.06818", \
+            "0.06713, 0.06715, 0.06714, 0.06787, 0.06786, 0.06786", \
+            "0.06915, 0.06916, 0.06916, 0.06923, 0.06924, 0.06925", \
+            "0.09613, 0.09662, 0.09739, 0.09796, 0.09821, 0.09829", \
+            "0.1428, 0.1433, 0.1443, 0.1456, 0.1466, 0.1469" \
           );
         }
       }

@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01103, 0.0119, 0.01264, 0.01308, 0.01259, 0.01254", \
-            "0.01018, 0.01066, 0.01148, 0.01201, 0.01259, 0.01265", \
-            "0.01841, 0.01844, 0.01902, 0.01978, 0.02022, 0.02039", \
-            "0.06652, 0.06626, 0.06638, 0.06683, 0.06759, 0.06806", \
-            "0.1322, 0.1319, 0.1321, 0.1327, 0.1336, 0.1343" \
+            "0.01103, 0.0119, 0.01264, 0.01309, 0.0126, 0.01255", \
+            "0.01017, 0.01066, 0.01148, 0.01201, 0.01259, 0.01265", \
+            "0.01795, 0.01821, 0.019, 0.01978, 0.02022, 0.02039", \
+            "0.06482, 0.06488, 0.06558, 0.06668, 0.06759, 0.06807", \
+            "0.1307, 0.1307, 0.1312, 0.1323, 0.1335, 0.1343" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02955, 0.0306, 0.03116, 0.03112, 0.03056, 0.02994", \
-            "0.02874, 0.02948, 0.03037, 0.03081, 0.0308, 0.0303", \
-            "0.03492, 0.03599, 0.03762, 0.03845, 0.03859, 0.03817", \
-            "0.07817, 0.07907, 0.0815, 0.08484, 0.08616, 0.08622", \
-            "0.1447, 0.1456, 0.147, 0.1496, 0.152, 0.1529" \
+            "0.02955, 0.0306, 0.03117, 0.03123, 0.031, 0.031", \
+            "0.02882, 0.02948, 0.03037, 0.0309, 0.03122, 0.03135", \
+            "0.03647, 0.03672, 0.03766, 0.03849, 0.03893, 0.03911", \
+            "0.08334, 0.0833, 0.08397, 0.08521, 0.08629, 0.08686", \
+            "0.1492, 0.1492, 0.1497, 0.1508, 0.1521, 0.1531" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03366, 0.03368, 0.03368, 0.03339, 0.03307, 0.03303", \
-            "0.03406, 0.03408, 0.03414, 0.0347, 0.03473, 0.03472", \
-            "0.0407, 0.04102, 0.04121, 0.04171, 0.04176, 0.04177", \
-            "0.07426, 0.07497, 0.0766, 0.07793, 0.078, 0.07799", \
-            "0.1241, 0.1246, 0.126, 0.1282, 0.1292, 0.1292" \
+            "0.03366, 0.03368, 0.03368, 0.0334, 0.03307, 0.03304", \
+            "0.03406, 0.03408, 0.03412, 0.0347, 0.03473, 0.03472", \
+            "0.04125, 0.04125, 0.04121, 0.04171, 0.04176, 0.04177", \
+            "0.0779, 0.0779, 0.07792, 0.07805, 0.078, 0.07799", \
+            "0.1292, 0.1292, 0.1292, 0.1292, 0.1292, 0.1292" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03666, 0.03666, 0.0367, 0.03665, 0.0365, 0.03612", \
-            "0.0373, 0.03731, 0.03732, 0.03766, 0.0374, 0.03741", \
-            "0.04785, 0.04845, 0.04897, 0.04906, 0.04909, 0.04909", \
-            "0.106, 0.107, 0.1091, 0.1114, 0.1121, 0.1122", \
-            "0.1923, 0.1933, 0.1948, 0.1972, 0.1991, 0.1996" \
+            "0.03731, 0.03731, 0.03732, 0.03766, 0.0374, 0.03741", \
+            "0.04886, 0.04894, 0.04901, 0.04906, 0.04909, 0.04909", \
+            "0.1109, 0.1111, 0.1115, 0.1119, 0.1121, 0.1122", \
+            "0.1982, 0.1983, 0.1986, 0.199, 0.1994, 0.1996" \
           );
         }
       }

@@ -228,22 +228,22 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.00954, 0.01025, 0.01079, 0.01092, 0.01067, 0.01066", \
-            "0.008156, 0.008649, 0.009323, 0.0098, 0.009892, 0.009917", \
-            "0.009501, 0.009583, 0.01005, 0.01058, 0.01083, 0.01093", \
-            "0.0263, 0.02593, 0.0259, 0.02627, 0.02677, 0.02704", \
-            "0.05087, 0.05034, 0.05029, 0.05073, 0.05131, 0.05172" \
+            "0.00954, 0.01025, 0.01079, 0.01093, 0.01067, 0.01066", \
+            "0.008155, 0.008649, 0.009324, 0.009802, 0.009894, 0.00992", \
+            "0.009271, 0.009505, 0.01005, 0.01058, 0.01083, 0.01093", \
+            "0.02515, 0.02505, 0.02555, 0.02626, 0.02677, 0.02704", \
+            "0.04979, 0.04952, 0.04979, 0.05058, 0.05131, 0.05172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02415, 0.02499, 0.02528, 0.02518, 0.02492, 0.0244", \
-            "0.02282, 0.02353, 0.02416, 0.02438, 0.02421, 0.02384", \
-            "0.02323, 0.02405, 0.0249, 0.02534, 0.02534, 0.02503", \
-            "0.03625, 0.03699, 0.03927, 0.04104, 0.04153, 0.04147", \
-            "0.06157, 0.0621, 0.06336, 0.06526, 0.06643, 0.06672" \
+            "0.02417, 0.02499, 0.02529, 0.02527, 0.02524, 0.02512", \
+            "0.02286, 0.02353, 0.02416, 0.02446, 0.02452, 0.02456", \
+            "0.0239, 0.02422, 0.0249, 0.02539, 0.0256, 0.02568", \
+            "0.03998, 0.03976, 0.0402, 0.04107, 0.04167, 0.04196", \
+            "0.065, 0.06461, 0.06474, 0.06555, 0.06645, 0.06695" \
           );
         }
       }
@@ -255,20 +255,20 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           values ( \
             "0.02709, 0.0271, 0.02716, 0.02675, 0.02695, 0.02695", \
             "0.02653, 0.02652, 0.0266, 0.02656, 0.02656, 0.02656", \
-            "0.02795, 0.02807, 0.02813, 0.02806, 0.02805, 0.02805", \
-            "0.03821, 0.03889, 0.04001, 0.04036, 0.04035, 0.04035", \
-            "0.05538, 0.0559, 0.05724, 0.0584, 0.05857, 0.05857" \
+            "0.02809, 0.02809, 0.02813, 0.02806, 0.02805, 0.02805", \
+            "0.04035, 0.04035, 0.04036, 0.04037, 0.04035, 0.04035", \
+            "0.05858, 0.05858, 0.05859, 0.05857, 0.05857, 0.05857" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02944, 0.02945, 0.02946, 0.02942, 0.02913, 0.02913", \
-            "0.02886, 0.02887, 0.02887, 0.0288, 0.029, 0.029", \
-            "0.03096, 0.0312, 0.0313, 0.03137, 0.03137, 0.03137", \
-            "0.04874, 0.04968, 0.05128, 0.05226, 0.05237, 0.05239", \
-            "0.07982, 0.0806, 0.08187, 0.08343, 0.08413, 0.08423" \
+            "0.02946, 0.02945, 0.02946, 0.02942, 0.02913, 0.02913", \
+            "0.02887, 0.02887, 0.02887, 0.0288, 0.029, 0.029", \
+            "0.0313, 0.0313, 0.03131, 0.03137, 0.03137, 0.03137", \
+            "0.05183, 0.05198, 0.05218, 0.05232, 0.05237, 0.05239", \
+            "0.08322, 0.08336, 0.08367, 0.08397, 0.08416, 0.08423" \
           );
         }
       }

@@ -228,22 +228,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006392, 0.006799, 0.007139, 0.00725, 0.007315, 0.007307", \
-            "0.006566, 0.006487, 0.00674, 0.007001, 0.007137, 0.007195", \
-            "0.01037, 0.008841, 0.007303, 0.007062, 0.007116, 0.007187", \
-            "0.0308, 0.02797, 0.01988, 0.01175, 0.00918, 0.008243", \
-            "0.06108, 0.05792, 0.04711, 0.02829, 0.01576, 0.01195" \
+            "0.006392, 0.006799, 0.007139, 0.007252, 0.007318, 0.00731", \
+            "0.006636, 0.006498, 0.006741, 0.007002, 0.00714, 0.007198", \
+            "0.01123, 0.009246, 0.007343, 0.007065, 0.007119, 0.00719", \
+            "0.03293, 0.0298, 0.02084, 0.01193, 0.009192, 0.008246", \
+            "0.06221, 0.05885, 0.04776, 0.02852, 0.01579, 0.01196" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001565, -0.00116, -0.0008609, -0.0007292, -0.0007208, -0.0007314", \
-            "-0.001283, -0.001498, -0.001205, -0.0009187, -0.0007894, -0.0007418", \
-            "0.003612, 0.001743, -0.0005897, -0.0009067, -0.0008446, -0.0007879", \
-            "0.02512, 0.02239, 0.01451, 0.004808, 0.00114, 0.000209", \
-            "0.05322, 0.05035, 0.04098, 0.02385, 0.008677, 0.003832" \
+            "-0.001565, -0.00116, -0.0008608, -0.0007292, -0.0007207, -0.0007313", \
+            "-0.00131, -0.001501, -0.001204, -0.0009187, -0.0007893, -0.0007416", \
+            "0.003295, 0.001584, -0.0006045, -0.0009068, -0.0008445, -0.0007877", \
+            "0.02436, 0.02174, 0.01415, 0.004735, 0.001139, 0.0002091", \
+            "0.0528, 0.04999, 0.04072, 0.02375, 0.008662, 0.003831" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01519, 0.01518, 0.01526, 0.01486, 0.01516, 0.01516", \
-            "0.01559, 0.0156, 0.01557, 0.0156, 0.0156, 0.0156", \
-            "0.01914, 0.01912, 0.01913, 0.01915, 0.01915, 0.01914", \
-            "0.03634, 0.03742, 0.03655, 0.03611, 0.03608, 0.03606", \
-            "0.05925, 0.06213, 0.06348, 0.05989, 0.05929, 0.05921" \
+            "0.0156, 0.0156, 0.01557, 0.01561, 0.0156, 0.0156", \
+            "0.0196, 0.01927, 0.01914, 0.01915, 0.01915, 0.01915", \
+            "0.03856, 0.03868, 0.03701, 0.03615, 0.03608, 0.03606", \
+            "0.06274, 0.06411, 0.0639, 0.05999, 0.05929, 0.05921" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01184, 0.01183, 0.01183, 0.01184, 0.01171, 0.0117", \
-            "0.01215, 0.01216, 0.01217, 0.01227, 0.01219, 0.01219", \
-            "0.0148, 0.01515, 0.01544, 0.01547, 0.01548, 0.01548", \
-            "0.0295, 0.0299, 0.03092, 0.03187, 0.03202, 0.03202", \
-            "0.05178, 0.05211, 0.05285, 0.05396, 0.05461, 0.05469" \
+            "0.01216, 0.01216, 0.01217, 0.01227, 0.01219, 0.01219", \
+            "0.01543, 0.01545, 0.01546, 0.01547, 0.01548, 0.01548", \
+            "0.03191, 0.03192, 0.03196, 0.03201, 0.03202, 0.03202", \
+            "0.05457, 0.05458, 0.05459, 0.05464, 0.05467, 0.05469" \
           );
         }
       }

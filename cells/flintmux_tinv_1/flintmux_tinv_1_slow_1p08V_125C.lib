@@ -228,22 +228,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00434, 0.004564, 0.004592, 0.004593, 0.004676, 0.004608", \
-            "0.004017, 0.004199, 0.00444, 0.004545, 0.004585, 0.004599", \
-            "0.003983, 0.004064, 0.004232, 0.004423, 0.004536, 0.004584", \
-            "0.005972, 0.005096, 0.00446, 0.004372, 0.004431, 0.004502", \
-            "0.01115, 0.009461, 0.006207, 0.004885, 0.004587, 0.004543" \
+            "0.004341, 0.004564, 0.004593, 0.004594, 0.004678, 0.004612", \
+            "0.00402, 0.0042, 0.004441, 0.004546, 0.004587, 0.004603", \
+            "0.004138, 0.004089, 0.004234, 0.004424, 0.004538, 0.004588", \
+            "0.006971, 0.005707, 0.004552, 0.004375, 0.004434, 0.004506", \
+            "0.01159, 0.009769, 0.00629, 0.004892, 0.004589, 0.004547" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0005764, -0.0003994, -0.000324, -0.0002854, -0.0003048, -0.0003023", \
-            "-0.0009221, -0.0007077, -0.0004579, -0.0003575, -0.0003229, -0.0003099", \
-            "-0.0006852, -0.0008202, -0.0006651, -0.0004778, -0.000382, -0.000343", \
-            "0.002492, 0.001314, -0.0001462, -0.0004805, -0.0004424, -0.0003885", \
-            "0.00678, 0.005252, 0.002097, 0.0002336, -0.0002184, -0.0002991" \
+            "-0.0005764, -0.0003996, -0.0003242, -0.0002861, -0.0003064, -0.0003053", \
+            "-0.0009228, -0.0007078, -0.0004582, -0.0003581, -0.0003244, -0.0003129", \
+            "-0.0007631, -0.0008354, -0.0006654, -0.0004784, -0.0003836, -0.000346", \
+            "0.002116, 0.001065, -0.0002005, -0.0004817, -0.0004438, -0.0003914", \
+            "0.006585, 0.005101, 0.002037, 0.0002262, -0.0002199, -0.000302" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009638, 0.009644, 0.009725, 0.009092, 0.009088, 0.009086", \
-            "0.009423, 0.009434, 0.009433, 0.009387, 0.009385, 0.009384", \
-            "0.009526, 0.009566, 0.009571, 0.00957, 0.009569, 0.009567", \
-            "0.01124, 0.01141, 0.01157, 0.01158, 0.01158, 0.01158", \
-            "0.01511, 0.01525, 0.01489, 0.01489, 0.01488, 0.01488" \
+            "0.009639, 0.009644, 0.009725, 0.009093, 0.00909, 0.009088", \
+            "0.009423, 0.009429, 0.009433, 0.009388, 0.009387, 0.009386", \
+            "0.009573, 0.009569, 0.009571, 0.009571, 0.00957, 0.00957", \
+            "0.01185, 0.01165, 0.01159, 0.01158, 0.01158, 0.01158", \
+            "0.01564, 0.01541, 0.01493, 0.01489, 0.01488, 0.01488" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.007635, 0.007631, 0.007647, 0.007498, 0.007357, 0.007356", \
+            "0.007635, 0.007631, 0.007647, 0.007498, 0.007356, 0.007356", \
             "0.00742, 0.007422, 0.007413, 0.007387, 0.007387, 0.007387", \
-            "0.007467, 0.007525, 0.007539, 0.007547, 0.007546, 0.007546", \
-            "0.008455, 0.008816, 0.009293, 0.009361, 0.009362, 0.009363", \
-            "0.01141, 0.01167, 0.01221, 0.01252, 0.01255, 0.01255" \
+            "0.007532, 0.007532, 0.007538, 0.007547, 0.007546, 0.007545", \
+            "0.00934, 0.009348, 0.009357, 0.009362, 0.009362, 0.009362", \
+            "0.0125, 0.01251, 0.01253, 0.01254, 0.01254, 0.01255" \
           );
         }
       }

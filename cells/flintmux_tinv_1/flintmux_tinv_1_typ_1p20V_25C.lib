@@ -228,22 +228,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005279, 0.005611, 0.0058, 0.005745, 0.005869, 0.005885", \
-            "0.005007, 0.005162, 0.005481, 0.005672, 0.00576, 0.005796", \
-            "0.005659, 0.005316, 0.005318, 0.005499, 0.00567, 0.005758", \
-            "0.0125, 0.01064, 0.007218, 0.006086, 0.005789, 0.005754", \
-            "0.02458, 0.0221, 0.01508, 0.008664, 0.006874, 0.006289" \
+            "0.005279, 0.005611, 0.005801, 0.005746, 0.005871, 0.005887", \
+            "0.005021, 0.005164, 0.005482, 0.005673, 0.005762, 0.005798", \
+            "0.006069, 0.005436, 0.005323, 0.0055, 0.005672, 0.00576", \
+            "0.01408, 0.01183, 0.007589, 0.006106, 0.005791, 0.005756", \
+            "0.02531, 0.02269, 0.01535, 0.008711, 0.006878, 0.00629" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001004, -0.0007129, -0.0005639, -0.0004773, -0.000502, -0.0004965", \
-            "-0.001322, -0.001137, -0.0007929, -0.0005998, -0.000531, -0.000506", \
-            "0.00001041, -0.0007435, -0.0009688, -0.0007713, -0.0006277, -0.000563", \
-            "0.008106, 0.006145, 0.002041, -0.000106, -0.0004701, -0.0005157", \
-            "0.01859, 0.01639, 0.01024, 0.003266, 0.0006939, 0.00004738" \
+            "-0.001004, -0.0007129, -0.0005639, -0.0004773, -0.000502, -0.0004966", \
+            "-0.001329, -0.001137, -0.0007929, -0.0005999, -0.000531, -0.000506", \
+            "-0.000159, -0.0008049, -0.0009701, -0.0007713, -0.0006277, -0.0005631", \
+            "0.007564, 0.005727, 0.001883, -0.0001164, -0.0004702, -0.0005158", \
+            "0.01831, 0.01616, 0.01011, 0.003233, 0.0006922, 0.00004729" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           values ( \
             "0.01219, 0.01219, 0.01229, 0.01174, 0.01174, 0.01174", \
             "0.01205, 0.01206, 0.01198, 0.01216, 0.01216, 0.01216", \
-            "0.01282, 0.01292, 0.01294, 0.01298, 0.01298, 0.01298", \
-            "0.0185, 0.01878, 0.01867, 0.01875, 0.01874, 0.01873", \
-            "0.02758, 0.0285, 0.02749, 0.02712, 0.02709, 0.02708" \
+            "0.01298, 0.01294, 0.01294, 0.01298, 0.01298, 0.01298", \
+            "0.01969, 0.01937, 0.0188, 0.01875, 0.01874, 0.01874", \
+            "0.02897, 0.02901, 0.02761, 0.02713, 0.02709, 0.02708" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.009555, 0.009555, 0.009559, 0.009471, 0.009052, 0.009051", \
-            "0.009406, 0.009408, 0.00945, 0.009599, 0.009601, 0.009601", \
-            "0.009914, 0.01008, 0.01016, 0.01017, 0.01017, 0.01017", \
-            "0.01408, 0.01448, 0.01532, 0.01569, 0.01571, 0.01571", \
-            "0.02198, 0.02227, 0.02293, 0.02365, 0.02385, 0.02386" \
+            "0.009407, 0.009408, 0.00945, 0.009599, 0.0096, 0.009601", \
+            "0.01015, 0.01016, 0.01016, 0.01017, 0.01017, 0.01017", \
+            "0.01565, 0.01566, 0.01569, 0.01571, 0.01571, 0.01571", \
+            "0.02378, 0.02379, 0.02381, 0.02384, 0.02386, 0.02386" \
           );
         }
       }

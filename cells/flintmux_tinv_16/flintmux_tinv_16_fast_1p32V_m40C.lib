@@ -228,11 +228,11 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05087, 0.05156, 0.05343, 0.05437, 0.05386, 0.05466", \
-            "0.05859, 0.05365, 0.05284, 0.05362, 0.05409, 0.05428", \
-            "0.09811, 0.07921, 0.06378, 0.05795, 0.05578, 0.05515", \
-            "0.3076, 0.274, 0.1846, 0.1178, 0.08855, 0.07399", \
-            "0.6308, 0.5836, 0.448, 0.2759, 0.1733, 0.127" \
+            "0.05086, 0.05156, 0.05343, 0.05438, 0.05388, 0.05468", \
+            "0.06199, 0.05416, 0.05286, 0.05363, 0.0541, 0.05431", \
+            "0.1131, 0.08763, 0.065, 0.058, 0.0558, 0.05518", \
+            "0.3413, 0.2973, 0.1986, 0.1222, 0.08888, 0.07407", \
+            "0.6508, 0.6015, 0.4603, 0.2806, 0.1739, 0.1271" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "-0.02203, -0.02294, -0.02151, -0.02085, -0.02068, -0.02069", \
-            "-0.004729, -0.0178, -0.02152, -0.02088, -0.02064, -0.02057", \
-            "0.0517, 0.02412, -0.007954, -0.01685, -0.01914, -0.01991", \
-            "0.2688, 0.2359, 0.1397, 0.04852, 0.01054, -0.003257", \
-            "0.5783, 0.5325, 0.4001, 0.216, 0.09175, 0.04372" \
+            "-0.008049, -0.01861, -0.02153, -0.02088, -0.02064, -0.02056", \
+            "0.0422, 0.0184, -0.00911, -0.01686, -0.01914, -0.01991", \
+            "0.2642, 0.2243, 0.131, 0.04548, 0.01031, -0.003258", \
+            "0.5674, 0.5221, 0.3925, 0.2125, 0.09099, 0.04362" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06444, 0.06437, 0.06441, 0.06511, 0.06435, 0.06435", \
-            "0.06523, 0.06521, 0.06532, 0.06956, 0.06962, 0.06964", \
-            "0.07261, 0.07282, 0.07315, 0.07231, 0.0723, 0.07228", \
-            "0.1102, 0.1107, 0.1118, 0.1109, 0.1108, 0.1108", \
-            "0.1647, 0.1649, 0.1659, 0.166, 0.1661, 0.1661" \
+            "0.06444, 0.06437, 0.06441, 0.06511, 0.06436, 0.06435", \
+            "0.06523, 0.06521, 0.06532, 0.06956, 0.06962, 0.06965", \
+            "0.073, 0.07293, 0.07315, 0.07231, 0.0723, 0.07229", \
+            "0.1122, 0.1122, 0.1122, 0.1109, 0.1108, 0.1108", \
+            "0.1672, 0.1671, 0.1672, 0.1663, 0.1661, 0.1661" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02281, 0.02285, 0.02287, 0.02305, 0.02298, 0.02323", \
-            "0.02321, 0.02337, 0.02344, 0.02362, 0.02366, 0.02365", \
-            "0.03239, 0.03327, 0.0343, 0.03448, 0.03459, 0.03461", \
-            "0.08855, 0.08851, 0.08893, 0.09034, 0.09075, 0.09078", \
-            "0.1634, 0.1639, 0.1646, 0.1652, 0.1659, 0.166" \
+            "0.02327, 0.02337, 0.02344, 0.02362, 0.02366, 0.02365", \
+            "0.03393, 0.03403, 0.03434, 0.03448, 0.03459, 0.03461", \
+            "0.09381, 0.09282, 0.09132, 0.09068, 0.09075, 0.09078", \
+            "0.17, 0.1697, 0.1688, 0.167, 0.1661, 0.166" \
           );
         }
       }

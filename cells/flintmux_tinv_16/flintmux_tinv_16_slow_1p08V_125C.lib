@@ -228,22 +228,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03127, 0.0327, 0.03369, 0.03389, 0.03408, 0.03415", \
-            "0.03132, 0.03175, 0.03301, 0.03368, 0.03398, 0.03403", \
-            "0.03088, 0.03162, 0.03237, 0.03316, 0.0337, 0.03392", \
-            "0.05275, 0.04004, 0.03502, 0.03449, 0.03391, 0.03391", \
-            "0.1003, 0.07905, 0.05162, 0.04129, 0.03692, 0.03535" \
+            "0.03123, 0.0327, 0.03369, 0.0339, 0.03409, 0.03417", \
+            "0.03134, 0.03173, 0.03302, 0.03368, 0.03399, 0.03405", \
+            "0.03609, 0.03249, 0.03238, 0.03316, 0.03371, 0.03394", \
+            "0.0663, 0.04953, 0.03768, 0.03456, 0.03392, 0.03393", \
+            "0.1106, 0.08654, 0.05396, 0.0415, 0.03693, 0.03537" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.01468, -0.01355, -0.01262, -0.01258, -0.01247, -0.01245", \
-            "-0.01267, -0.01442, -0.01328, -0.01269, -0.0125, -0.01243", \
-            "-0.0022, -0.01108, -0.01356, -0.01313, -0.0128, -0.01267", \
-            "0.03268, 0.01521, -0.003679, -0.01059, -0.01196, -0.01228", \
-            "0.07383, 0.05167, 0.01611, -0.0017, -0.008074, -0.01023" \
+            "-0.01472, -0.01355, -0.01262, -0.01258, -0.01248, -0.01246", \
+            "-0.01381, -0.01447, -0.01328, -0.0127, -0.01251, -0.01244", \
+            "-0.006841, -0.01257, -0.01359, -0.01313, -0.01281, -0.01268", \
+            "0.02434, 0.008756, -0.006187, -0.01073, -0.01196, -0.01229", \
+            "0.06735, 0.04656, 0.01381, -0.002215, -0.008099, -0.01024" \
           );
         }
       }
@@ -253,22 +253,22 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04043, 0.04039, 0.0404, 0.03966, 0.03966, 0.03965", \
-            "0.0399, 0.03988, 0.03977, 0.03951, 0.0395, 0.0395", \
-            "0.04026, 0.04026, 0.04068, 0.04069, 0.0407, 0.0407", \
-            "0.04408, 0.0444, 0.04459, 0.0446, 0.0446, 0.04459", \
-            "0.05136, 0.05163, 0.05218, 0.05227, 0.05226, 0.05225" \
+            "0.04043, 0.04039, 0.0404, 0.03967, 0.03966, 0.03965", \
+            "0.0399, 0.03988, 0.03977, 0.03952, 0.0395, 0.0395", \
+            "0.04028, 0.04026, 0.04068, 0.04069, 0.04071, 0.0407", \
+            "0.04469, 0.04466, 0.0446, 0.0446, 0.0446, 0.04459", \
+            "0.05225, 0.05222, 0.05228, 0.05227, 0.05226, 0.05225" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.01527, 0.01527, 0.01525, 0.01526, 0.01527, 0.01527", \
-            "0.0145, 0.01453, 0.01452, 0.01453, 0.01454, 0.01454", \
-            "0.01431, 0.01459, 0.01466, 0.01467, 0.01468, 0.01468", \
-            "0.0187, 0.01955, 0.02085, 0.02116, 0.02121, 0.02124", \
-            "0.03089, 0.03106, 0.03172, 0.03246, 0.03262, 0.03267" \
+            "0.01526, 0.01527, 0.01525, 0.01526, 0.01526, 0.01526", \
+            "0.0145, 0.01453, 0.01452, 0.01453, 0.01453, 0.01453", \
+            "0.01455, 0.01462, 0.01466, 0.01467, 0.01467, 0.01467", \
+            "0.02077, 0.02082, 0.02103, 0.02116, 0.02121, 0.02122", \
+            "0.03304, 0.03256, 0.03234, 0.0325, 0.03262, 0.03266" \
           );
         }
       }

@@ -228,22 +228,22 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03969, 0.04122, 0.04278, 0.04336, 0.0429, 0.04313", \
-            "0.04076, 0.04039, 0.04153, 0.04265, 0.04312, 0.04329", \
-            "0.04783, 0.04289, 0.04231, 0.0423, 0.0428, 0.04312", \
-            "0.1184, 0.09312, 0.06068, 0.05211, 0.04715, 0.04517", \
-            "0.2348, 0.2006, 0.1283, 0.08163, 0.06248, 0.0538" \
+            "0.03969, 0.04122, 0.04278, 0.04337, 0.04291, 0.04313", \
+            "0.04175, 0.0404, 0.04154, 0.04266, 0.04312, 0.0433", \
+            "0.0577, 0.0463, 0.04244, 0.04231, 0.04281, 0.04313", \
+            "0.1377, 0.1084, 0.06821, 0.05294, 0.04719, 0.04518", \
+            "0.2496, 0.2133, 0.1347, 0.08297, 0.06254, 0.05382" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "-0.01879, -0.01793, -0.01669, -0.01624, -0.01622, -0.01617", \
-            "-0.01243, -0.01804, -0.01753, -0.01654, -0.01625, -0.01614", \
-            "0.01009, -0.006498, -0.01586, -0.01665, -0.0165, -0.01639", \
-            "0.09078, 0.06389, 0.01787, -0.00478, -0.01177, -0.01394", \
-            "0.1964, 0.1633, 0.08789, 0.02741, 0.003453, -0.005472" \
+            "-0.0188, -0.01793, -0.01669, -0.01624, -0.01622, -0.01618", \
+            "-0.01459, -0.0183, -0.01753, -0.01654, -0.01625, -0.01614", \
+            "0.003216, -0.009715, -0.01614, -0.01665, -0.0165, -0.01639", \
+            "0.08019, 0.05454, 0.01286, -0.005725, -0.01178, -0.01394", \
+            "0.1877, 0.1557, 0.08355, 0.02591, 0.003277, -0.005479" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05151, 0.05146, 0.05144, 0.05237, 0.05153, 0.0515", \
-            "0.05118, 0.05115, 0.05143, 0.05164, 0.05165, 0.05166", \
-            "0.05293, 0.05301, 0.05236, 0.05278, 0.05278, 0.05168", \
-            "0.06476, 0.06519, 0.06556, 0.06619, 0.06618, 0.06617", \
-            "0.08387, 0.08417, 0.08481, 0.08536, 0.08535, 0.08533" \
+            "0.05151, 0.05146, 0.05144, 0.05238, 0.05154, 0.05151", \
+            "0.05118, 0.05115, 0.05143, 0.05165, 0.05166, 0.05166", \
+            "0.05304, 0.05303, 0.05236, 0.05279, 0.05278, 0.05169", \
+            "0.06591, 0.06587, 0.06564, 0.06619, 0.06617, 0.06617", \
+            "0.08539, 0.08536, 0.08524, 0.08539, 0.08535, 0.08533" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.01877, 0.0188, 0.01879, 0.0188, 0.01876, 0.01876", \
             "0.01804, 0.01811, 0.01814, 0.01851, 0.01852, 0.01853", \
-            "0.01939, 0.02002, 0.02031, 0.02037, 0.02038, 0.02039", \
-            "0.03686, 0.03718, 0.03869, 0.03982, 0.03999, 0.04005", \
-            "0.06655, 0.06651, 0.0667, 0.06754, 0.06803, 0.06809" \
+            "0.02006, 0.02022, 0.02032, 0.02037, 0.02038, 0.02039", \
+            "0.04027, 0.03974, 0.0396, 0.03985, 0.03999, 0.04005", \
+            "0.07056, 0.06968, 0.06853, 0.06796, 0.06804, 0.06809" \
           );
         }
       }

@@ -228,22 +228,22 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01912, 0.02065, 0.02191, 0.02213, 0.02259, 0.02267", \
-            "0.02107, 0.02, 0.02065, 0.0215, 0.02196, 0.02217", \
-            "0.03854, 0.03144, 0.02363, 0.02215, 0.02207, 0.02221", \
-            "0.1261, 0.1141, 0.07961, 0.04326, 0.0316, 0.02725", \
-            "0.2523, 0.2393, 0.1949, 0.1156, 0.06046, 0.04372" \
+            "0.01912, 0.02065, 0.02191, 0.02214, 0.0226, 0.02268", \
+            "0.02149, 0.02006, 0.02065, 0.02151, 0.02197, 0.02218", \
+            "0.04225, 0.03325, 0.02381, 0.02216, 0.02208, 0.02222", \
+            "0.1337, 0.1208, 0.08328, 0.04398, 0.03165, 0.02726", \
+            "0.2565, 0.2429, 0.1974, 0.1166, 0.06059, 0.04374" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.00588, -0.004304, -0.003205, -0.002819, -0.00267, -0.002741", \
-            "-0.003142, -0.004986, -0.004263, -0.003356, -0.002923, -0.002765", \
-            "0.01839, 0.01026, -0.0008436, -0.002853, -0.002898, -0.002801", \
-            "0.1085, 0.09751, 0.06526, 0.02352, 0.006407, 0.001983", \
-            "0.2267, 0.2152, 0.1774, 0.1069, 0.04057, 0.0183" \
+            "-0.00588, -0.004304, -0.003205, -0.002818, -0.00267, -0.002741", \
+            "-0.003286, -0.005002, -0.004263, -0.003355, -0.002923, -0.002765", \
+            "0.0172, 0.009655, -0.0009002, -0.002853, -0.002898, -0.0028", \
+            "0.106, 0.09533, 0.06405, 0.02326, 0.006402, 0.001983", \
+            "0.2253, 0.214, 0.1766, 0.1065, 0.04052, 0.0183" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04226, 0.04228, 0.04218, 0.04157, 0.04199, 0.042", \
-            "0.04248, 0.04258, 0.04268, 0.04214, 0.04214, 0.04213", \
-            "0.04523, 0.04611, 0.04651, 0.04635, 0.04634, 0.04633", \
-            "0.0643, 0.06806, 0.06737, 0.06641, 0.06642, 0.06638", \
-            "0.09065, 0.09966, 0.1059, 0.09682, 0.09508, 0.09489" \
+            "0.04226, 0.04228, 0.04219, 0.04158, 0.042, 0.04201", \
+            "0.04261, 0.04259, 0.04269, 0.04215, 0.04214, 0.04214", \
+            "0.04765, 0.04695, 0.04654, 0.04635, 0.04634, 0.04634", \
+            "0.07216, 0.07333, 0.06929, 0.06662, 0.06642, 0.06639", \
+            "0.1012, 0.1068, 0.1079, 0.09734, 0.09513, 0.0949" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03078, 0.03078, 0.0308, 0.03051, 0.03013, 0.03081", \
-            "0.0309, 0.03095, 0.03098, 0.03145, 0.03163, 0.03164", \
-            "0.03251, 0.03336, 0.03421, 0.03432, 0.03436, 0.03436", \
-            "0.04681, 0.04767, 0.04996, 0.05237, 0.05293, 0.05295", \
-            "0.07296, 0.07361, 0.07522, 0.07782, 0.07968, 0.08" \
+            "0.03096, 0.03096, 0.03098, 0.03145, 0.03163, 0.03163", \
+            "0.03426, 0.03427, 0.03428, 0.03432, 0.03435, 0.03436", \
+            "0.05267, 0.05273, 0.05283, 0.0529, 0.05294, 0.05295", \
+            "0.07958, 0.07963, 0.07975, 0.07986, 0.07995, 0.08001" \
           );
         }
       }

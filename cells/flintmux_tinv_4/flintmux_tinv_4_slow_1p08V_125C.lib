@@ -228,22 +228,22 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01258, 0.01357, 0.01376, 0.01396, 0.01393, 0.01383", \
-            "0.01168, 0.01231, 0.01318, 0.01356, 0.01371, 0.01375", \
-            "0.01197, 0.01204, 0.01252, 0.01314, 0.01353, 0.0137", \
-            "0.02258, 0.01804, 0.01395, 0.01324, 0.01328, 0.01347", \
-            "0.04493, 0.03756, 0.02233, 0.01575, 0.01416, 0.01379" \
+            "0.01258, 0.01357, 0.01376, 0.01397, 0.01394, 0.01384", \
+            "0.0117, 0.01231, 0.01318, 0.01356, 0.01372, 0.01376", \
+            "0.01289, 0.01218, 0.01253, 0.01315, 0.01354, 0.01371", \
+            "0.02649, 0.02047, 0.01436, 0.01326, 0.01329, 0.01348", \
+            "0.0467, 0.03882, 0.02271, 0.01578, 0.01417, 0.01381" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "-0.002499, -0.001715, -0.001467, -0.001407, -0.001456, -0.001448", \
-            "-0.003501, -0.002751, -0.001863, -0.001511, -0.001391, -0.001346", \
-            "-0.001677, -0.002796, -0.002486, -0.001883, -0.001568, -0.001439", \
-            "0.01269, 0.007436, 0.000401, -0.001518, -0.001613, -0.001508", \
-            "0.03153, 0.02508, 0.01108, 0.002044, -0.0003783, -0.000952" \
+            "-0.002499, -0.001715, -0.001468, -0.001409, -0.001462, -0.00146", \
+            "-0.003509, -0.002751, -0.001864, -0.001513, -0.001397, -0.001357", \
+            "-0.00203, -0.002866, -0.002487, -0.001885, -0.001574, -0.00145", \
+            "0.01142, 0.006574, 0.0002065, -0.001522, -0.001618, -0.00152", \
+            "0.03088, 0.02457, 0.01088, 0.002018, -0.0003839, -0.000963" \
           );
         }
       }
@@ -254,21 +254,21 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02609, 0.02607, 0.02636, 0.02598, 0.02598, 0.02598", \
-            "0.02569, 0.02569, 0.02594, 0.02561, 0.02561, 0.02561", \
-            "0.02539, 0.0258, 0.02587, 0.02587, 0.02587, 0.02587", \
-            "0.02569, 0.02702, 0.02799, 0.02808, 0.02807, 0.02807", \
-            "0.03082, 0.03232, 0.03184, 0.03189, 0.03187, 0.03187" \
+            "0.02569, 0.0257, 0.02594, 0.02561, 0.02561, 0.02561", \
+            "0.02583, 0.02583, 0.02588, 0.02588, 0.02587, 0.02587", \
+            "0.02877, 0.02837, 0.0281, 0.02808, 0.02808, 0.02807", \
+            "0.03386, 0.03353, 0.03206, 0.0319, 0.03188, 0.03187" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01938, 0.01938, 0.01931, 0.01895, 0.01922, 0.01922", \
-            "0.01899, 0.01899, 0.01905, 0.01886, 0.01886, 0.01886", \
-            "0.01881, 0.01901, 0.01906, 0.01913, 0.01914, 0.01914", \
-            "0.01858, 0.01938, 0.02059, 0.02086, 0.02086, 0.02087", \
-            "0.02144, 0.02204, 0.02327, 0.02419, 0.02429, 0.02429" \
+            "0.01939, 0.01938, 0.0193, 0.01895, 0.01921, 0.01921", \
+            "0.01899, 0.01899, 0.01905, 0.01886, 0.01885, 0.01885", \
+            "0.01905, 0.01905, 0.01906, 0.01913, 0.01913, 0.01913", \
+            "0.02083, 0.02084, 0.02085, 0.02086, 0.02086, 0.02086", \
+            "0.02421, 0.02423, 0.02426, 0.02427, 0.02428, 0.02428" \
           );
         }
       }

@@ -228,11 +228,11 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01551, 0.01684, 0.01755, 0.0175, 0.01783, 0.018", \
-            "0.01496, 0.01541, 0.01648, 0.01714, 0.01747, 0.01761", \
-            "0.01892, 0.0166, 0.01616, 0.01663, 0.01717, 0.01747", \
-            "0.05009, 0.04177, 0.02541, 0.01968, 0.01807, 0.01771", \
-            "0.1009, 0.0906, 0.06061, 0.0314, 0.02312, 0.02032" \
+            "0.01551, 0.01684, 0.01755, 0.0175, 0.01783, 0.01801", \
+            "0.01508, 0.01542, 0.01648, 0.01715, 0.01748, 0.01761", \
+            "0.02097, 0.0172, 0.01618, 0.01664, 0.01718, 0.01748", \
+            "0.05595, 0.0463, 0.02697, 0.01977, 0.01808, 0.01772", \
+            "0.1037, 0.09288, 0.06174, 0.0316, 0.02314, 0.02032" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "-0.003983, -0.002776, -0.002218, -0.001974, -0.00204, -0.002023", \
-            "-0.00457, -0.004143, -0.002965, -0.00231, -0.002074, -0.001989", \
-            "0.002307, -0.001617, -0.003308, -0.00279, -0.00235, -0.002147", \
-            "0.03687, 0.02875, 0.011, 0.0007364, -0.001275, -0.001697", \
-            "0.08164, 0.0727, 0.04722, 0.01653, 0.004258, 0.001062" \
+            "-0.004613, -0.004144, -0.002965, -0.00231, -0.002074, -0.001989", \
+            "0.001627, -0.001861, -0.003313, -0.00279, -0.00235, -0.002148", \
+            "0.0351, 0.02736, 0.01046, 0.0007014, -0.001275, -0.001697", \
+            "0.08072, 0.07193, 0.04677, 0.01642, 0.004252, 0.001062" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03357, 0.03358, 0.03356, 0.03307, 0.03328, 0.03328", \
-            "0.03321, 0.03323, 0.03343, 0.03299, 0.03299, 0.03298", \
-            "0.03329, 0.03407, 0.03421, 0.03433, 0.03433, 0.03434", \
-            "0.03798, 0.0397, 0.04034, 0.04077, 0.04076, 0.04074", \
-            "0.04988, 0.05317, 0.052, 0.0509, 0.05087, 0.05084" \
+            "0.03357, 0.03358, 0.03357, 0.03307, 0.03329, 0.03328", \
+            "0.03324, 0.03323, 0.03344, 0.033, 0.03299, 0.03298", \
+            "0.03438, 0.03428, 0.03422, 0.03434, 0.03434, 0.03434", \
+            "0.04328, 0.04267, 0.04096, 0.04079, 0.04076, 0.04075", \
+            "0.05562, 0.05609, 0.05269, 0.05099, 0.05087, 0.05084" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0246, 0.02459, 0.02456, 0.02423, 0.02406, 0.02406", \
-            "0.02424, 0.02425, 0.02429, 0.02421, 0.02422, 0.02422", \
-            "0.02424, 0.02472, 0.02498, 0.02502, 0.02502, 0.02502", \
-            "0.02679, 0.02765, 0.02956, 0.03069, 0.03077, 0.03077", \
-            "0.03548, 0.03614, 0.03759, 0.03949, 0.04016, 0.04019" \
+            "0.02425, 0.02425, 0.02429, 0.02421, 0.02422, 0.02422", \
+            "0.02498, 0.02498, 0.02498, 0.02502, 0.02501, 0.02501", \
+            "0.03068, 0.03071, 0.03075, 0.03076, 0.03077, 0.03077", \
+            "0.03999, 0.04003, 0.0401, 0.04016, 0.04019, 0.04019" \
           );
         }
       }

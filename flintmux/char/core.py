@@ -38,8 +38,16 @@ Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
 * input capacitance (measured first: the drivers are calibrated into it): charge drawn
   from an ideal input source (a linear ramp) over an edge / VDD
   (slew index 1, smallest load), max over the other inputs' states (range min..max);
-* internal energy: supply charge minus the charge delivered to the load (rising
-  output), minus the static leakage over the window, times VDD;
+* internal energy of an output edge: (supply charge from the edge's start to the window's
+  end, minus the charge into the output pin on a rising output, minus the static current
+  x time) x VDD. The static current (the supply's, less the output pin's on a rising
+  output) is that of the DC operating point of the state before the edge up to the input
+  pin's 50 % crossing, and of the state after it from there, with the transient's own
+  sources, loads and pulls (an enable's 10 MOhm hold draws static current too); clocked
+  cells take it per state from the leakage transients (a closed latch's operating point
+  can be metastable). The window is doubled until the energy read at its end and a
+  quarter window earlier agree within 0.5 % + 0.1 % of C VDD^2; delays and transitions
+  keep the window in which the output first settled;
 * leakage: DC operating point for every input state, output loads unpulled.
 
 Output (under build/views/, or the repository with --commit):
@@ -79,8 +87,16 @@ R_NONE = 1e12            # "no pull"
 DISABLE_FRAC = 0.10      # disable: output current down to 10 % of its static value
 SETTLE_FRAC = 0.02       # an output counts as settled within 2 % VDD of its rail
 T0 = 50.37e-12           # first edge; fractional ps keeps breakpoints off round times
-MAX_RETRY = 6
-AVG_FRAC = 0.05          # static currents for the energy correction: mean over 5 % of a window
+# window doublings of a point: the first point of a sweep starts from a 300 ps guess (4 were
+# needed before flintmux_dlyt_1's output settled at vctrl min, slow), and its energy may need
+# one more for the tail of the edge (see ENERGY_REL)
+MAX_RETRY = 8
+AVG_FRAC = 0.05          # passive pin energies' static currents: mean over 5 % of a window
+# Internal energy of an output edge: read at the window's end and a quarter window earlier;
+# settled when the two agree within ENERGY_REL of the energy + ENERGY_FLOOR x C VDD^2 (C the
+# point's load), else the window is doubled (a tail current still flowed at its end)
+ENERGY_REL = 0.005
+ENERGY_FLOOR = 0.001
 # A static input is a PULSE whose levels are equal; its edges (every 10 ns) still set
 # breakpoints, and every breakpoint restarts the step control at a tiny step. The long
 # leakage transient puts them past its end (STATIC_FAR): with them, 10 us took 24600 steps
@@ -289,11 +305,13 @@ class Ngspice:
 
 
 def avg(name: str, expr: str, t: float, w: float) -> str:
-    """A static current for the energy's leakage correction: the mean of `expr` over the last
-    AVG_FRAC of the window before `t` (at least 20 ps), not a sample at `t`. Trapezoidal
+    """A static current for the passive pin energies (pin_caps): the mean of `expr` over the
+    last AVG_FRAC of the window before `t` (at least 20 ps), not a sample at `t`. Trapezoidal
     integration rings on capacitor currents once the steps grow: single samples were seen
-    15-28 uA off on flintmux_tinv_16 (slow, fastest slew), and times a window of 5-13 ns that
-    made internal energies of -0.15 .. 0.02 pJ where the neighbours read 0.067."""
+    15-28 uA off on flintmux_tinv_16 (slow, fastest slew). The output edges' internal energies
+    take theirs from DC operating points instead (Characterizer.static_currents): even this
+    mean read -4.7e-7 A where the DC static current is -9e-11 A (flintmux_tinv_1 typ, A->Y,
+    1.263 ns, 5 fF: the rise energy 11 % low)."""
     d = max(20e-12, AVG_FRAC * w)
     return f"meas tran {name} AVG {expr} FROM={max(1e-12, t - d):.6g} TO={t:.6g}"
 
@@ -472,6 +490,7 @@ class Characterizer:
         self.drivers = DRIVERS if spec.sequential else DRIVERS[:1]
         self.cal: dict = {}              # (pin, slew ns) -> (m_p, m_n, delay s) of the driver
         self.cal_seen: dict = {}         # (c_rise, c_fall, slew) -> (m_p, m_n), calibrated
+        self._ops: dict = {}             # (state, pulls) -> static currents (static_currents)
         self.deck = workdir / "char.cir"
         self.deck.write_text(self._deck(ngd))
         self.ntran = 0
@@ -653,8 +672,27 @@ class Characterizer:
         return out
 
     # -- the pieces of the sweep ----------------------------------------------
-    def edge_pair(self, ng, arc: Arc, slew: float, load: float, est: dict) -> dict:
-        """Transient for one (slew, load): the pin toggles twice (combinational) or once (Z arcs)."""
+    def static_currents(self, ng, vec: dict, load: float, pull: dict) -> tuple[float, dict]:
+        """(supply current drawn from Vdd, {output: current out of the pin}) in A at the DC
+        operating point of input state `vec`, every input on its ideal source, with the
+        transient's load and output pulls (a pull's current is static current too). Once per
+        state and pulls (a DC point does not depend on the load capacitors)."""
+        key = (tuple(sorted(vec.items())), tuple(sorted(pull.items())))
+        if key not in self._ops:
+            outs = [o.lower() for o in self.spec.outputs]
+            r = ng.meas(self._setup(vec, load, pull)
+                        + ["op", "let isup = -i(vdd)"] + [f"let iout{o} = i(vm{o})" for o in outs]
+                        + ["print isup " + " ".join(f"iout{o}" for o in outs), "destroy all"])
+            if "isup" not in r or any(f"iout{o}" not in r for o in outs):
+                raise FlowError(f"{self.spec.name} {self.corner}: no operating point at {vec} "
+                                f"(see {self.workdir / 'ngspice.log'})")
+            self._ops[key] = (r["isup"], {o: r[f"iout{o.lower()}"] for o in self.spec.outputs})
+        return self._ops[key]
+
+    def edge_pair(self, ng, arc: Arc, slew: float, load: float, est: dict, energy: bool = True) -> dict:
+        """Transient for one (slew, load): the pin toggles twice (combinational) or once (Z arcs).
+        `energy`: also the internal energy of each output edge (see _judge); without it (the
+        Monte Carlo bench reads delays only) no operating points and no window growth for it."""
         vdd, o, p = self.vdd, arc.out.lower(), arc.pin.lower()
         ramp = slew * 1e-9 / 0.6
         two = arc.kind == "combinational"
@@ -666,9 +704,16 @@ class Characterizer:
             pull[arc.out] = (R_ENABLE, 1 - int(after))
         elif arc.kind == "three_state_disable":
             pull[arc.out] = (R_FORCE, 0.5)
+        # static currents of the states before and after each edge: the pin's two levels
+        static = {}
+        if energy and arc.kind != "three_state_disable":
+            lv = {lvl: self.static_currents(ng, {**arc.side, arc.pin: lvl}, load, pull) for lvl in (0, 1)}
+            static = {k: (lv[b][0], lv[b][1][arc.out], lv[1 - b][0], lv[1 - b][1][arc.out])
+                      for k, b in ((1, arc.start), (2, 1 - arc.start))}
         settle = est.get("settle", 300e-12)
         tedge = est.get("tedge", 20e-12)
         tdrv = self.cal[(arc.pin, slew)][2]
+        timing = None
         for attempt in range(MAX_RETRY):
             w = ramp + tdrv + settle
             tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))   # gate ramps are exact (breakpoints)
@@ -694,24 +739,35 @@ class Characterizer:
                           f"TARG v(n_{o}) VAL={half:g} TD={ta - 1e-12:.6g} {odir.upper()}=1",
                           f"meas tran t{k} TRIG v(n_{o}) VAL={a:g} TD={ta - 1e-12:.6g} {odir.upper()}=1 "
                           f"TARG v(n_{o}) VAL={b:g} TD={ta - 1e-12:.6g} {odir.upper()}=1",
-                          f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}",
-                          f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                          f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                          avg(f"ia{k}", "i(vdd)", ta, w),
-                          avg(f"ib{k}", "i(vdd)", tb - 1e-12, w),
-                          avg(f"oa{k}", f"i(vm{o})", ta, w),
-                          avg(f"ob{k}", f"i(vm{o})", tb - 1e-12, w)]
+                          f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}"]
+                    if energy:
+                        m += self._energy_meas(k, ta, tb, w, half, din, p, o)
             if arc.kind == "three_state_disable":
                 # keep the waveform for the second measurement (threshold known only now)
                 r = self._disable(ng, cmds, tstop, tmax, m, p, o, t1, dir1)
             else:
                 r = self._tran(ng, cmds, tstop, tmax, m)
-            ok, res = self._judge(r, edges, w, ramp, load)
-            if ok:
-                return res
+            state, res = self._judge(r, edges, w, load, static if energy else None)
+            if state != "unsettled" and timing is None:
+                timing = {k: v for k, v in res.items() if not k.startswith("e")}
+            if state == "ok":
+                # timing from the first window in which the output settled (the energy may
+                # have needed a longer one)
+                return {**res, **timing}
             settle *= 2
         raise FlowError(f"{self.spec.name} {self.corner}: {arc.key} at slew {slew} ns, load {load} pF "
                         f"did not settle after {MAX_RETRY} window doublings (see {self.workdir / 'ngspice.log'})")
+
+    @staticmethod
+    def _energy_meas(k: int, ta: float, tb: float, w: float, half: float, din: str, p: str, o: str) -> list[str]:
+        """Measurements for the internal energy of output edge k (see _judge): the input pin's
+        50 % crossing and the supply / output charges from the edge's start `ta` to the window's
+        end and to a quarter window earlier."""
+        m = [f"meas tran m{k} WHEN v(in_{p})={half:g} TD={ta - 1e-12:.6g} {din.upper()}=1"]
+        for tag, te in (("", tb - 1e-12), ("h", tb - 1e-12 - 0.25 * w)):
+            m += [f"meas tran q{tag}{k} INTEG i(vdd) FROM={ta:.6g} TO={te:.6g}",
+                  f"meas tran qo{tag}{k} INTEG i(vm{o}) FROM={ta:.6g} TO={te:.6g}"]
+        return m
 
     def _disable(self, ng, cmds, tstop, tmax, m, p, o, t1, din):
         self.ntran += 1
@@ -727,31 +783,56 @@ class Characterizer:
         ng.cmd("destroy all")
         return r
 
-    def _judge(self, r, edges, w, ramp, load):
+    def _judge(self, r, edges, w, load, static):
+        """("unsettled" | "energy" | "ok", results) of one transient. "unsettled": an output has
+        not reached its rail (or a disabled driver still drives); "energy": settled, but an
+        internal energy still moved over the window's last quarter; both re-run with a doubled
+        window. Without `static` (None) no energies.
+
+        Internal energy of output edge k (`static[k]` = (supply, output current) of the DC
+        operating point before the edge, then after it): the supply charge from the edge's
+        start to the window's end, less the charge into the output on a rising output, less
+        the static current (supply, less output on a rising output) of the state before the
+        edge up to the input pin's 50 % crossing and of the state after it from there, x VDD."""
         vdd = self.vdd
         res = {}
+        state = "ok"
         for k, ta, tb, din, val in edges:
             if val == "Z":
                 if any(f"{x}{k}" not in r for x in ("io", "dz", "tz", "ie")) or \
                         abs(r[f"ie{k}"]) > DISABLE_FRAC * abs(r[f"io{k}"]):
-                    return False, None
+                    return "unsettled", None
                 res[f"dz{k}"] = r[f"dz{k}"]
                 res[f"tz{k}"] = r[f"tz{k}"]
                 continue
-            need = [f"{x}{k}" for x in ("d", "t", "s", "q", "qo", "ia", "ib", "oa", "ob")]
+            need = [f"{x}{k}" for x in ("d", "t", "s")]
+            if static is not None:
+                need += [f"{x}{k}" for x in ("m", "q", "qo", "qh", "qoh")]
             if any(n not in r for n in need):
-                return False, None
+                return "unsettled", None
             target = vdd if val == "1" else 0.0
             if abs(r[f"s{k}"] - target) > SETTLE_FRAC * vdd:
-                return False, None
-            dt = tb - 1e-12 - ta
-            f_a = -r[f"ia{k}"] - (r[f"oa{k}"] if val == "1" else 0.0)
-            f_b = -r[f"ib{k}"] - (r[f"ob{k}"] if val == "1" else 0.0)
-            q = -r[f"q{k}"] - (r[f"qo{k}"] if val == "1" else 0.0) - 0.5 * (f_a + f_b) * dt
+                return "unsettled", None
             res[f"d{k}"] = r[f"d{k}"]
             res[f"t{k}"] = r[f"t{k}"]
-            res[f"e{k}"] = q * vdd
-        return True, res
+            if static is None:
+                continue
+            rising = val == "1"
+            isb, iob, isa, ioa = static[k]
+            i_b = isb - (iob if rising else 0.0)
+            i_a = isa - (ioa if rising else 0.0)
+            tm = r[f"m{k}"]
+
+            def energy(te, tag):
+                q = -r[f"q{tag}{k}"] - (r[f"qo{tag}{k}"] if rising else 0.0)
+                return (q - i_b * (tm - ta) - i_a * (te - tm)) * vdd
+
+            e = energy(tb - 1e-12, "")
+            e_h = energy(tb - 1e-12 - 0.25 * w, "h")
+            res[f"e{k}"] = e
+            if abs(e - e_h) > ENERGY_REL * abs(e) + ENERGY_FLOOR * load * 1e-12 * vdd * vdd:
+                state = "energy"
+        return state, res
 
     def sweep_arc(self, ng, arc: Arc) -> dict:
         """5 x 5 tables of one arc: {'d1': [[...]], 't1': ..., 'e1': ..., ('d2', ...)}."""
@@ -964,7 +1045,8 @@ class SeqCharacterizer:
     transient per data value a; the data pins are static (rise pin = !a, fall pin = a);
     the clock makes a preamble edge (launching !a or a, so the output starts at the other
     value), then the measured falling edge (output -> a) and rising edge (output -> !a).
-    Delay clock 50 % -> output 50 %, transition 20-80 %, energy as for combinational arcs.
+    Delay clock 50 % -> output 50 %, transition 20-80 %, energy as for combinational arcs
+    (Characterizer._judge), the static currents from the leakage transients (leakage).
 
     Setup and hold (``setup_rising``/``hold_rising`` for the rise pin, ``_falling`` for
     the fall pin; rise_constraint / fall_constraint = data pin rising / falling), over
@@ -989,6 +1071,7 @@ class SeqCharacterizer:
         self.ck = q["clock"]
         self.out = self.spec.outputs[0]
         self.data = {e: q.get(e) for e in ("rise", "fall") if q.get(e)}
+        self.static = None       # {input state: (supply, output current) A}, from leakage()
 
     # -- one transient ---------------------------------------------------------
     def _sources(self, levels: dict, pulses: dict, far: bool = False) -> list[str]:
@@ -1004,14 +1087,26 @@ class SeqCharacterizer:
         return [f"alter cl{o} = {load:.6g}p", f"alter rp{o} = {R_NONE:.6g}", f"alter vpr{o} dc = 0"]
 
     # -- clock to output -------------------------------------------------------
-    def clk_q(self, ng, a: int, slew: float, load: float, est: dict) -> dict:
-        """Output after the falling clock edge -> a (k=1), after the rising edge -> !a (k=2)."""
+    def clk_q(self, ng, a: int, slew: float, load: float, est: dict, energy: bool = True) -> dict:
+        """Output after the falling clock edge -> a (k=1), after the rising edge -> !a (k=2).
+        `energy`: also each edge's internal energy (Characterizer._judge), its static currents
+        from the leakage transients (self.static, see leakage: run it first), not from DC
+        operating points."""
         vdd, o, c = self.vdd, self.out.lower(), self.ck.lower()
         ramp = slew * 1e-9 / 0.6
         levels = {self.data["rise"]: 1 - a, self.data["fall"]: a} if len(self.data) == 2 else {}
         settle, tedge = est.get("settle", 400e-12), est.get("tedge", 20e-12)
         half = 0.5 * vdd
         tdrv = self.ch.cal[(self.ck, slew)][2]
+        static = None
+        if energy:
+            if self.static is None:
+                raise FlowError(f"{self.spec.name} {self.ch.corner}: clock-to-output energies need the "
+                                "leakage transients first (SeqCharacterizer.leakage)")
+            st = {lvl: self.static[self._state({**levels, self.ck: lvl})] for lvl in (0, 1)}
+            # k=1: the falling clock edge (clock 1 before it), k=2: the rising one
+            static = {1: (*st[1], *st[0]), 2: (*st[0], *st[1])}
+        timing = None
         for _ in range(MAX_RETRY):
             w = ramp + tdrv + settle
             tmax = min(TMAX_CAP, max(TMAX_MIN, tedge / TMAX_DIV))
@@ -1028,20 +1123,22 @@ class SeqCharacterizer:
                       f"TARG v(n_{o}) VAL={half:g} TD={ta - 1e-12:.6g} {odir}=1",
                       f"meas tran t{k} TRIG v(n_{o}) VAL={lo:g} TD={ta - 1e-12:.6g} {odir}=1 "
                       f"TARG v(n_{o}) VAL={hi:g} TD={ta - 1e-12:.6g} {odir}=1",
-                      f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}",
-                      f"meas tran q{k} INTEG i(vdd) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                      f"meas tran qo{k} INTEG i(vm{o}) FROM={ta:.6g} TO={tb - 1e-12:.6g}",
-                      avg(f"ia{k}", "i(vdd)", ta, w),
-                      avg(f"ib{k}", "i(vdd)", tb - 1e-12, w),
-                      avg(f"oa{k}", f"i(vm{o})", ta, w),
-                      avg(f"ob{k}", f"i(vm{o})", tb - 1e-12, w)]
+                      f"meas tran s{k} FIND v(n_{o}) AT={tb - 1e-12:.6g}"]
+                if energy:
+                    m += self.ch._energy_meas(k, ta, tb, w, half, din, c, o)
             r = self.ch._tran(ng, cmds, tstop, tmax, m)
-            ok, res = self.ch._judge(r, edges, w, ramp, load)
-            if ok:
-                return res
+            state, res = self.ch._judge(r, edges, w, load, static)
+            if state != "unsettled" and timing is None:
+                timing = {k: v for k, v in res.items() if not k.startswith("e")}
+            if state == "ok":
+                return {**res, **timing}
             settle *= 2
         raise FlowError(f"{self.spec.name} {self.ch.corner}: {self.ck}->{self.out} (data {a}) at slew {slew} ns, "
                         f"load {load} pF did not settle (see {self.ch.workdir / 'ngspice.log'})")
+
+    def _state(self, levels: dict) -> tuple:
+        """An input state as leakage() keys it: every input's level (0 unless given)."""
+        return tuple((p, levels.get(p, 0)) for p in self.spec.inputs)
 
     def sweep_clk_q(self, ng) -> dict:
         """{'rising_edge': {'cell_rise': 5x5 s, 'rise_transition', 'rise_power' (J), ...}, 'falling_edge': ...}"""
@@ -1276,9 +1373,11 @@ class SeqCharacterizer:
         then the supply current is read 10 us after the last edge (the floating nodes of the
         clocked-inverter stacks discharge by subthreshold current: 3 ns after the edge the
         current is still ~50x the static one, 1 us ~15 % above, 10 us within ~1 % of the
-        operating point of a non-metastable state)."""
+        operating point of a non-metastable state). The supply and output currents per state
+        are kept in self.static: the static currents of the clock-to-output energies (clk_q)."""
         out = []
-        vdd = self.vdd
+        vdd, o = self.vdd, self.out.lower()
+        self.static = {}
         for bits in itertools.product((0, 1), repeat=len(self.spec.inputs)):
             vec = dict(zip(self.spec.inputs, bits))
             c0 = vec[self.ck] * vdd
@@ -1287,12 +1386,14 @@ class SeqCharacterizer:
             cmds = self._loads(self.ch.loads[0]) + self._sources(vec, {self.ck: (c0, vdd - c0, T0, ramp, pw)}, far=True)
             ng.cmd("option method=gear")
             try:
-                r = self.ch._tran(ng, cmds, tstop, LEAK_TMAX, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}"])
+                r = self.ch._tran(ng, cmds, tstop, LEAK_TMAX, [f"meas tran il FIND i(vdd) AT={tstop - 20e-9:.6g}",
+                                                               f"meas tran io FIND i(vm{o}) AT={tstop - 20e-9:.6g}"])
             finally:
                 ng.cmd("option method=trap")
-            if "il" not in r:
+            if "il" not in r or "io" not in r:
                 raise FlowError(f"{self.spec.name} {self.ch.corner}: no leakage current at {vec}")
             out.append((vec, -r["il"] * vdd))
+            self.static[self._state(vec)] = (-r["il"], r["io"])
         return out
 
     def run(self) -> dict:
@@ -1303,9 +1404,10 @@ class SeqCharacterizer:
             # the pin capacitances first: the drivers are calibrated into them
             caps = self.pin_caps(ng)
             ch.calibrate(caps, ch.slews)
+            # the leakage before clk_q: its per-state currents are the energies' static currents
+            leak = self.leakage(ng)
             clkq = self.sweep_clk_q(ng)
             cons = self.sweep_constraints(ng)
-            leak = self.leakage(ng)
         finally:
             ng.close()
         return dict(cell=self.spec.name, corner=ch.corner, vdd=ch.vdd, temp=ch.c["temp"],

@@ -199,7 +199,7 @@ def _arcs(spec, load: float):
             sc = SeqCharacterizer(ch)
             res = {}
             for a in (0, 1):
-                r = sc.clk_q(ng, a, slew, load, est)
+                r = sc.clk_q(ng, a, slew, load, est, energy=False)
                 # k=1: falling clock edge, output -> a (the "fall" pin's slot);
                 # k=2: rising clock edge, output -> !a (the "rise" pin's slot)
                 for k, pin, val in ((1, q["fall"], a), (2, q["rise"], 1 - a)):
@@ -217,7 +217,7 @@ def _arcs(spec, load: float):
     def comb(ch, ng, est):
         res = {}
         for a in arcs:
-            r = ch.edge_pair(ng, a, slew, load, est)
+            r = ch.edge_pair(ng, a, slew, load, est, energy=False)
             first = a.hi if a.start == 0 else a.lo        # output after the first edge
             e1 = "rise" if first == "1" else "fall"
             e2 = "fall" if e1 == "rise" else "rise"

@@ -311,7 +311,14 @@ parallel. The kit's own tables come from its pre-layout schematics, so our
 post-layout figures are the more honest ones and read 10-15 % slower for the
 same circuit. Corners as the kit names them: typ_1p20V_25C (mos_tt),
 slow_1p08V_125C (mos_ss), fast_1p32V_m40C (mos_ff); kit units and thresholds
-(delay 50 %, slew 20-80 %). Output is byte-identical for the same source: after
+(delay 50 %, slew 20-80 %). Internal energy (`internal_power`, pJ) of an output edge: the
+supply charge over the edge's window, less the charge into the load on a rising output, less
+the static current of the state before the edge (up to the input pin's 50 % crossing) and of
+the state after it (from there), each from a DC operating point with the transient's own
+sources, loads and pulls (serialisers: from their leakage transients, since a closed latch's
+operating point can be metastable); the window is doubled until the energy no longer moves
+over its last quarter (0.5 % + 0.1 % of C VDD^2; delays and transitions keep the window in
+which the output first settled). Output is byte-identical for the same source: after
 a generator change, rerun `make views-liberty` and commit the `.lib` files with it
 (`make check` compares them byte for byte, re-simulates one arc per cell within
 10 %, and has OpenSTA read every file). `make check` starts that
