@@ -46,7 +46,7 @@ Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
   sources, loads and pulls (an enable's 10 MOhm hold draws static current too); clocked
   cells take it per state from the leakage transients (a closed latch's operating point
   can be metastable). The window is doubled until the energy read at its end and a
-  quarter window earlier agree within 0.5 % + 0.1 % of C VDD^2; delays and transitions
+  quarter window earlier agree within 2 % + 0.1 % of C VDD^2; delays and transitions
   keep the window in which the output first settled;
 * leakage: DC operating point for every input state, output loads unpulled.
 
@@ -94,8 +94,11 @@ MAX_RETRY = 8
 AVG_FRAC = 0.05          # passive pin energies' static currents: mean over 5 % of a window
 # Internal energy of an output edge: read at the window's end and a quarter window earlier;
 # settled when the two agree within ENERGY_REL of the energy + ENERGY_FLOOR x C VDD^2 (C the
-# point's load), else the window is doubled (a tail current still flowed at its end)
-ENERGY_REL = 0.005
+# point's load), else the window is doubled (a tail current still flowed at its end).
+# 2 %: a fifth of the independent check's 10 % (flintmux.verify.libcheck); 0.5 % re-ran half
+# the points of flintmux_mux2ti_4 typ (288 transients, 64 s, against 240 and 50 s) and moved
+# no energy of it by more than 0.36 %
+ENERGY_REL = 0.02
 ENERGY_FLOOR = 0.001
 # A static input is a PULSE whose levels are equal; its edges (every 10 ns) still set
 # breakpoints, and every breakpoint restarts the step control at a tiny step. The long

@@ -342,7 +342,7 @@ the static current of the state before the edge (up to the input pin's 50 % cros
 the state after it (from there), each from a DC operating point with the transient's own
 sources, loads and pulls (serialisers: from their leakage transients, since a closed latch's
 operating point can be metastable); the window is doubled until the energy no longer moves
-over its last quarter (0.5 % + 0.1 % of C VDD^2; delays and transitions keep the window in
+over its last quarter (2 % + 0.1 % of C VDD^2, `ENERGY_REL`; delays and transitions keep the window in
 which the output first settled). Output is byte-identical for the same source: after
 a generator change, rerun `make views-liberty` and commit the `.lib` files with it
 (`make check` compares them byte for byte with a fresh characterization, checks every entry
