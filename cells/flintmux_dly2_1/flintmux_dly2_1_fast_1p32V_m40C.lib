@@ -125,7 +125,7 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
             "-0.001813, -0.001987, -0.001835, -0.001355, -0.001035, -0.001038", \
             "-0.002004, -0.002414, -0.002554, -0.002382, -0.00211, -0.00201", \
             "0.003627, 0.002302, 0.001004, 0.0005286, 0.0004476, 0.0004976", \
-            "0.01219, 0.01035, 0.00781, 0.006584, 0.00608, 0.005952" \
+            "0.01219, 0.01035, 0.00781, 0.006585, 0.00608, 0.005952" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -136,7 +136,7 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
             "0.02473, 0.024, 0.02356, 0.02375, 0.02386, 0.02385", \
             "0.02497, 0.02407, 0.02335, 0.02336, 0.02351, 0.02358", \
             "0.03062, 0.02908, 0.02714, 0.02648, 0.02641, 0.02648", \
-            "0.03948, 0.03756, 0.03443, 0.0329, 0.03245, 0.03239" \
+            "0.03947, 0.03756, 0.03443, 0.03288, 0.03245, 0.03239" \
           );
         }
       }

@@ -123,9 +123,9 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           values ( \
             "-0.00006901, 0.0002218, 0.0002936, 0.000214, 0.0005719, 0.0005686", \
             "-0.0004607, -0.0004399, -0.0002348, 0.0001489, 0.0003341, 0.0003383", \
-            "-0.001073, -0.001072, -0.0009274, -0.000686, -0.0005111, -0.0004713", \
+            "-0.001073, -0.001072, -0.0009275, -0.000686, -0.0005111, -0.0004713", \
             "-0.001182, -0.001317, -0.00133, -0.001218, -0.00108, -0.0009881", \
-            "-0.0001343, -0.0004837, -0.0006876, -0.0006849, -0.0005966, -0.0005092" \
+            "-0.0001343, -0.0004837, -0.0006875, -0.0006849, -0.0005966, -0.0005092" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -134,8 +134,8 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           values ( \
             "0.01498, 0.0149, 0.01483, 0.01572, 0.01547, 0.01542", \
             "0.01468, 0.0146, 0.01471, 0.01493, 0.01508, 0.01508", \
-            "0.01426, 0.01417, 0.01426, 0.0145, 0.01464, 0.01466", \
-            "0.01445, 0.01422, 0.01412, 0.01423, 0.01437, 0.01445", \
+            "0.01426, 0.01417, 0.01425, 0.0145, 0.01464, 0.01466", \
+            "0.01444, 0.01421, 0.01412, 0.01423, 0.01437, 0.01445", \
             "0.01558, 0.01515, 0.01483, 0.01481, 0.01492, 0.01501" \
           );
         }

@@ -122,21 +122,21 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "-0.0004359, -0.000341, 0.00004973, 0.0003114, 0.0004486, 0.0003645", \
-            "-0.001107, -0.001097, -0.0008615, -0.0003652, -0.000113, -0.0001083", \
+            "-0.001107, -0.001097, -0.0008616, -0.0003652, -0.000113, -0.0001083", \
             "-0.001854, -0.00191, -0.001783, -0.001537, -0.001282, -0.001205", \
             "-0.000664, -0.001134, -0.00139, -0.001373, -0.001248, -0.001134", \
-            "0.002318, 0.001424, 0.0006982, 0.0004866, 0.0004999, 0.000578" \
+            "0.002318, 0.001424, 0.0006982, 0.0004866, 0.0005013, 0.000578" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01934, 0.01912, 0.01909, 0.01933, 0.01985, 0.02071", \
+            "0.01933, 0.01912, 0.01909, 0.01933, 0.01985, 0.02071", \
             "0.01876, 0.01854, 0.01858, 0.01892, 0.01902, 0.01904", \
-            "0.01833, 0.01805, 0.01804, 0.01828, 0.01846, 0.01852", \
+            "0.01833, 0.01805, 0.01803, 0.01828, 0.01846, 0.01852", \
             "0.01984, 0.01917, 0.01871, 0.0187, 0.01884, 0.01894", \
-            "0.0229, 0.02188, 0.02089, 0.02062, 0.02067, 0.02078" \
+            "0.0229, 0.02188, 0.02089, 0.02062, 0.02066, 0.02078" \
           );
         }
       }

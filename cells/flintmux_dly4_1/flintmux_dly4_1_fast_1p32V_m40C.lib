@@ -122,10 +122,10 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02952, 0.02921, 0.02912, 0.02933, 0.02948, 0.02935", \
-            "0.02896, 0.02862, 0.02853, 0.02876, 0.02909, 0.02918", \
+            "0.02896, 0.02858, 0.02853, 0.02876, 0.02909, 0.02918", \
             "0.02925, 0.0289, 0.02882, 0.02904, 0.0293, 0.02939", \
             "0.03781, 0.03745, 0.03735, 0.03754, 0.03777, 0.03786", \
-            "0.05278, 0.05236, 0.0522, 0.05234, 0.05254, 0.05264" \
+            "0.05279, 0.05237, 0.0522, 0.05234, 0.05254, 0.05264" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -133,10 +133,10 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03525, 0.03453, 0.03414, 0.03428, 0.03454, 0.03445", \
-            "0.03477, 0.03405, 0.03366, 0.03389, 0.03406, 0.03411", \
+            "0.03477, 0.03407, 0.03366, 0.03389, 0.03406, 0.03411", \
             "0.03496, 0.03424, 0.03386, 0.03405, 0.03426, 0.03431", \
-            "0.04289, 0.04216, 0.04174, 0.04191, 0.04212, 0.04214", \
-            "0.05779, 0.05703, 0.05655, 0.05666, 0.05685, 0.05692" \
+            "0.04287, 0.04214, 0.04174, 0.04191, 0.04212, 0.04214", \
+            "0.05775, 0.05699, 0.05653, 0.05666, 0.05685, 0.05692" \
           );
         }
       }

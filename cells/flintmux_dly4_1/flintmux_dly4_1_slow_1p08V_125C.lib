@@ -121,9 +121,9 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01776, 0.01777, 0.01786, 0.01803, 0.01823, 0.01829", \
-            "0.0175, 0.01748, 0.0176, 0.01781, 0.01798, 0.01804", \
-            "0.01718, 0.01716, 0.01727, 0.01746, 0.01762, 0.01768", \
+            "0.01775, 0.01777, 0.01786, 0.01803, 0.01823, 0.01829", \
+            "0.0175, 0.01746, 0.0176, 0.01781, 0.01798, 0.01804", \
+            "0.01718, 0.01715, 0.01727, 0.01746, 0.01762, 0.01768", \
             "0.01719, 0.01717, 0.01727, 0.01747, 0.01762, 0.01768", \
             "0.01822, 0.01819, 0.01829, 0.01847, 0.01863, 0.01869" \
           );
@@ -132,11 +132,11 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02114, 0.02104, 0.02107, 0.02131, 0.02148, 0.02154", \
-            "0.02091, 0.02082, 0.02091, 0.02112, 0.02125, 0.02129", \
+            "0.02113, 0.02104, 0.02107, 0.02131, 0.02148, 0.02154", \
+            "0.02091, 0.02081, 0.02091, 0.02112, 0.02125, 0.02129", \
             "0.0206, 0.02051, 0.02059, 0.02081, 0.02095, 0.02099", \
             "0.02045, 0.02036, 0.02044, 0.02065, 0.0208, 0.02083", \
-            "0.02129, 0.02119, 0.02126, 0.02146, 0.0216, 0.02165" \
+            "0.02128, 0.02119, 0.02126, 0.02146, 0.0216, 0.02165" \
           );
         }
       }

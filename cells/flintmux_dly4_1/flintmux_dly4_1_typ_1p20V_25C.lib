@@ -122,7 +122,7 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02276, 0.02273, 0.02286, 0.02301, 0.02327, 0.02318", \
-            "0.02233, 0.02226, 0.02237, 0.02258, 0.02292, 0.023", \
+            "0.02233, 0.02224, 0.02237, 0.02258, 0.02292, 0.023", \
             "0.02196, 0.02189, 0.022, 0.02223, 0.02248, 0.02256", \
             "0.02338, 0.02331, 0.02341, 0.02364, 0.02384, 0.02393", \
             "0.02755, 0.02747, 0.02755, 0.02777, 0.02796, 0.02805" \
@@ -133,10 +133,10 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0271, 0.02686, 0.02689, 0.02714, 0.02737, 0.02741", \
-            "0.02674, 0.0265, 0.02655, 0.02684, 0.02706, 0.02707", \
-            "0.02637, 0.02613, 0.02618, 0.02646, 0.02661, 0.02666", \
-            "0.02747, 0.02723, 0.02727, 0.02754, 0.02769, 0.02775", \
-            "0.03143, 0.03118, 0.03119, 0.03143, 0.0316, 0.03166" \
+            "0.02674, 0.02651, 0.02655, 0.02684, 0.02706, 0.02707", \
+            "0.02637, 0.02614, 0.02618, 0.02646, 0.02661, 0.02666", \
+            "0.02746, 0.02723, 0.02727, 0.02754, 0.02769, 0.02775", \
+            "0.03142, 0.03117, 0.03119, 0.03143, 0.0316, 0.03166" \
           );
         }
       }

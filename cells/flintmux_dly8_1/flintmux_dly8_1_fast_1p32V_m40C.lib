@@ -125,7 +125,7 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
             "0.05176, 0.05175, 0.05199, 0.05234, 0.05285, 0.05289", \
             "0.05261, 0.0526, 0.05284, 0.05316, 0.05331, 0.05335", \
             "0.06267, 0.06265, 0.06288, 0.06324, 0.06361, 0.06363", \
-            "0.07867, 0.07865, 0.07888, 0.07925, 0.07935, 0.07938" \
+            "0.07868, 0.07866, 0.07888, 0.07925, 0.07935, 0.07938" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -136,7 +136,7 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
             "0.05711, 0.05693, 0.05716, 0.05749, 0.05805, 0.05811", \
             "0.05775, 0.05757, 0.05777, 0.05815, 0.05843, 0.05842", \
             "0.0675, 0.06732, 0.06752, 0.06788, 0.06816, 0.06813", \
-            "0.0837, 0.08351, 0.08373, 0.08405, 0.08423, 0.08426" \
+            "0.08366, 0.08348, 0.0837, 0.08405, 0.08423, 0.08426" \
           );
         }
       }

@@ -132,8 +132,8 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03593, 0.03597, 0.03618, 0.03637, 0.03651, 0.03651", \
-            "0.03565, 0.0357, 0.03593, 0.03617, 0.03625, 0.03628", \
+            "0.03592, 0.03597, 0.03618, 0.03637, 0.03651, 0.03651", \
+            "0.03564, 0.0357, 0.03593, 0.03617, 0.03625, 0.03628", \
             "0.03533, 0.03539, 0.03562, 0.03585, 0.03593, 0.03594", \
             "0.03545, 0.0355, 0.03573, 0.03595, 0.03603, 0.03605", \
             "0.03675, 0.03681, 0.03703, 0.03726, 0.03733, 0.03735" \

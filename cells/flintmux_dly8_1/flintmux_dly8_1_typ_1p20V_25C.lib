@@ -136,7 +136,7 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
             "0.04514, 0.04518, 0.04546, 0.04576, 0.04581, 0.04587", \
             "0.04485, 0.04488, 0.04517, 0.04546, 0.04567, 0.04564", \
             "0.04675, 0.04678, 0.04707, 0.04737, 0.04747, 0.04752", \
-            "0.05161, 0.05164, 0.05192, 0.05222, 0.05232, 0.05236" \
+            "0.0516, 0.05164, 0.05192, 0.05222, 0.05232, 0.05236" \
           );
         }
       }

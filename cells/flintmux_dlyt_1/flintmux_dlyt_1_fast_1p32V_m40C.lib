@@ -126,7 +126,7 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
             "0.01733, 0.01668, 0.01635, 0.01646, 0.0167, 0.01677", \
             "0.0177, 0.01705, 0.01672, 0.01682, 0.01701, 0.01709", \
             "0.02393, 0.02328, 0.02293, 0.02301, 0.02319, 0.02328", \
-            "0.03431, 0.03364, 0.03327, 0.03332, 0.03349, 0.03358" \
+            "0.03431, 0.03366, 0.03328, 0.03332, 0.03349, 0.03358" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -136,8 +136,8 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
             "0.02259, 0.02207, 0.02192, 0.02208, 0.02229, 0.02239", \
             "0.02231, 0.02178, 0.02165, 0.02189, 0.02206, 0.02213", \
             "0.02267, 0.02215, 0.02201, 0.02224, 0.02244, 0.02251", \
-            "0.02892, 0.02838, 0.02822, 0.02842, 0.02861, 0.02869", \
-            "0.03935, 0.03879, 0.03858, 0.03877, 0.03897, 0.03904" \
+            "0.02889, 0.02836, 0.0282, 0.02842, 0.02861, 0.02869", \
+            "0.03934, 0.03873, 0.03854, 0.03875, 0.03897, 0.03904" \
           );
         }
       }

@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01703, 0.01667, 0.01659, 0.01684, 0.01694, 0.01702", \
+            "0.01702, 0.01667, 0.01659, 0.01684, 0.01694, 0.01702", \
             "0.01668, 0.01631, 0.01624, 0.01647, 0.01664, 0.01671", \
             "0.01715, 0.01678, 0.0167, 0.01692, 0.01714, 0.0172", \
-            "0.02401, 0.02363, 0.02353, 0.02372, 0.02391, 0.02398", \
-            "0.03523, 0.03481, 0.03467, 0.03483, 0.03503, 0.03511" \
+            "0.02402, 0.02364, 0.02353, 0.02372, 0.02391, 0.02398", \
+            "0.03523, 0.03482, 0.03469, 0.03483, 0.03503, 0.03511" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02204, 0.0218, 0.02192, 0.02216, 0.02235, 0.02248", \
+            "0.02205, 0.0218, 0.02192, 0.02216, 0.02235, 0.02248", \
             "0.02174, 0.02149, 0.02161, 0.02191, 0.02204, 0.0221", \
             "0.02221, 0.02196, 0.02207, 0.02237, 0.02256, 0.02263", \
-            "0.02911, 0.02883, 0.02891, 0.02918, 0.0294, 0.02947", \
-            "0.04038, 0.04007, 0.04008, 0.04034, 0.04054, 0.04062" \
+            "0.0291, 0.02879, 0.02888, 0.02918, 0.0294, 0.02947", \
+            "0.04036, 0.04006, 0.04003, 0.04031, 0.04054, 0.04062" \
           );
         }
       }

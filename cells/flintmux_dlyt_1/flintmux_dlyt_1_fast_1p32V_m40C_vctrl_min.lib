@@ -137,7 +137,7 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
             "0.03242, 0.03032, 0.02628, 0.02387, 0.02311, 0.02289", \
             "0.03242, 0.03032, 0.02629, 0.02389, 0.02314, 0.02292", \
             "0.03443, 0.03233, 0.02831, 0.02592, 0.02518, 0.02496", \
-            "0.04039, 0.03829, 0.03421, 0.03178, 0.03102, 0.03078" \
+            "0.04038, 0.03828, 0.03421, 0.03178, 0.03102, 0.03078" \
           );
         }
       }

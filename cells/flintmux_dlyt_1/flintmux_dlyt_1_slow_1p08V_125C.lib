@@ -137,7 +137,7 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
             "0.01413, 0.01396, 0.01394, 0.01409, 0.01422, 0.01428", \
             "0.01399, 0.01382, 0.01381, 0.01397, 0.0141, 0.01416", \
             "0.01412, 0.01395, 0.01394, 0.01409, 0.01422, 0.01428", \
-            "0.01498, 0.0148, 0.01479, 0.01494, 0.01507, 0.01513" \
+            "0.01497, 0.0148, 0.01479, 0.01494, 0.01507, 0.01513" \
           );
         }
       }

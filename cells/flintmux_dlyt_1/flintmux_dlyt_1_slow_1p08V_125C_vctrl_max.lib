@@ -126,7 +126,7 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
             "0.0106, 0.01053, 0.0106, 0.01079, 0.01093, 0.01098", \
             "0.01041, 0.01035, 0.01041, 0.01058, 0.01072, 0.01077", \
             "0.01062, 0.01055, 0.01061, 0.01078, 0.01091, 0.01097", \
-            "0.0116, 0.01153, 0.01158, 0.01175, 0.01188, 0.01194" \
+            "0.0116, 0.01153, 0.01159, 0.01175, 0.01188, 0.01194" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -137,7 +137,7 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
             "0.01389, 0.01387, 0.01401, 0.0142, 0.01431, 0.01435", \
             "0.01372, 0.01371, 0.01385, 0.01405, 0.01416, 0.0142", \
             "0.01389, 0.01387, 0.01401, 0.01421, 0.01432, 0.01436", \
-            "0.01488, 0.01486, 0.01498, 0.01518, 0.01529, 0.01534" \
+            "0.01487, 0.01485, 0.01498, 0.01518, 0.01529, 0.01534" \
           );
         }
       }

@@ -133,7 +133,7 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0195, 0.01833, 0.01635, 0.01521, 0.01484, 0.01475", \
+            "0.0195, 0.01833, 0.01634, 0.01521, 0.01484, 0.01475", \
             "0.0194, 0.01819, 0.01621, 0.01511, 0.01471, 0.01461", \
             "0.01929, 0.01808, 0.01611, 0.01499, 0.0146, 0.0145", \
             "0.01924, 0.01803, 0.01606, 0.01494, 0.01455, 0.01445", \

@@ -136,8 +136,8 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
             "0.01787, 0.01761, 0.0176, 0.01783, 0.01803, 0.01814", \
             "0.01763, 0.01739, 0.01742, 0.01764, 0.01778, 0.01784", \
             "0.01751, 0.01728, 0.0173, 0.01753, 0.01769, 0.01776", \
-            "0.01876, 0.01853, 0.01854, 0.01876, 0.01892, 0.01899", \
-            "0.02198, 0.02174, 0.02174, 0.02195, 0.02211, 0.02219" \
+            "0.01876, 0.01852, 0.01854, 0.01876, 0.01892, 0.01899", \
+            "0.02198, 0.02172, 0.02173, 0.02195, 0.02211, 0.02219" \
           );
         }
       }

@@ -125,8 +125,8 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
             "0.01347, 0.01337, 0.01346, 0.01367, 0.0138, 0.01383", \
             "0.01318, 0.01306, 0.01314, 0.01338, 0.01356, 0.01363", \
             "0.01304, 0.01292, 0.01299, 0.01321, 0.01339, 0.01346", \
-            "0.01451, 0.01438, 0.01444, 0.01466, 0.01483, 0.0149", \
-            "0.01799, 0.01786, 0.0179, 0.01811, 0.01828, 0.01835" \
+            "0.01451, 0.01439, 0.01444, 0.01466, 0.01483, 0.0149", \
+            "0.01799, 0.01786, 0.01791, 0.01811, 0.01828, 0.01835" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -136,8 +136,8 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
             "0.01759, 0.01755, 0.01772, 0.01796, 0.01812, 0.01821", \
             "0.01732, 0.01729, 0.01748, 0.01774, 0.01788, 0.01794", \
             "0.01719, 0.01715, 0.01734, 0.01761, 0.01775, 0.0178", \
-            "0.01867, 0.01862, 0.0188, 0.01906, 0.0192, 0.01925", \
-            "0.02223, 0.02216, 0.02232, 0.02256, 0.02272, 0.02278" \
+            "0.01866, 0.01862, 0.0188, 0.01906, 0.0192, 0.01925", \
+            "0.02222, 0.02216, 0.0223, 0.02256, 0.02272, 0.02278" \
           );
         }
       }

@@ -133,7 +133,7 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02519, 0.02359, 0.02068, 0.01913, 0.01862, 0.01854", \
+            "0.02519, 0.02359, 0.02071, 0.01913, 0.01862, 0.01854", \
             "0.02499, 0.02334, 0.02045, 0.01888, 0.01839, 0.01829", \
             "0.02486, 0.02322, 0.02033, 0.01876, 0.01827, 0.01816", \
             "0.02509, 0.02345, 0.02056, 0.01899, 0.0185, 0.01839", \

@@ -346,10 +346,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "-0.000232, -0.0000376, 0.0002928, 0.0004915, 0.000494, 0.0006686", \
-            "0.0006001, 0.0006497, 0.0008737, 0.001159, 0.001104, 0.001151", \
-            "0.006581, 0.006367, 0.006354, 0.006557, 0.006804, 0.006905", \
-            "0.03647, 0.03554, 0.03439, 0.0339, 0.03387, 0.03397", \
-            "0.07778, 0.07655, 0.07429, 0.0726, 0.07179, 0.07157" \
+            "0.0006001, 0.0006506, 0.0008737, 0.001159, 0.001104, 0.001151", \
+            "0.006589, 0.006371, 0.006354, 0.006557, 0.006804, 0.006905", \
+            "0.03651, 0.03554, 0.03449, 0.0339, 0.03387, 0.03397", \
+            "0.07784, 0.07655, 0.07445, 0.07265, 0.0719, 0.07176" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -358,9 +358,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           values ( \
             "0.01812, 0.01837, 0.01871, 0.01886, 0.01894, 0.0187", \
             "0.0189, 0.01899, 0.01928, 0.01955, 0.01951, 0.01955", \
-            "0.0248, 0.02458, 0.02463, 0.02489, 0.02511, 0.02522", \
-            "0.055, 0.05399, 0.05283, 0.05241, 0.05248, 0.05261", \
-            "0.09672, 0.09539, 0.09309, 0.09144, 0.09076, 0.09064" \
+            "0.02478, 0.02457, 0.02463, 0.02489, 0.02511, 0.02522", \
+            "0.05493, 0.05399, 0.05261, 0.05241, 0.05248, 0.05261", \
+            "0.09661, 0.09539, 0.09272, 0.09134, 0.09053, 0.09023" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.002927, 0.003124, 0.00346, 0.003659, 0.003634, 0.00381", \
-            "0.003859, 0.003908, 0.004137, 0.004418, 0.00437, 0.004417", \
-            "0.01033, 0.01008, 0.01005, 0.01026, 0.01051, 0.01061", \
-            "0.04252, 0.04153, 0.04023, 0.03961, 0.03951, 0.03957", \
-            "0.08673, 0.08546, 0.08307, 0.08112, 0.08011, 0.07971" \
+            "0.00386, 0.003908, 0.004137, 0.004418, 0.00437, 0.004417", \
+            "0.01033, 0.01008, 0.01006, 0.01027, 0.01051, 0.01061", \
+            "0.04252, 0.04153, 0.04027, 0.03969, 0.03959, 0.03957", \
+            "0.08689, 0.08559, 0.08313, 0.08128, 0.08011, 0.07979" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -383,9 +383,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           values ( \
             "0.01473, 0.01499, 0.01533, 0.01547, 0.01562, 0.01515", \
             "0.01558, 0.01567, 0.01595, 0.01623, 0.01623, 0.01626", \
-            "0.02192, 0.02168, 0.02171, 0.02198, 0.02221, 0.02231", \
-            "0.05441, 0.05341, 0.05208, 0.05152, 0.05153, 0.05166", \
-            "0.09903, 0.09778, 0.0953, 0.0933, 0.09232, 0.09222" \
+            "0.02192, 0.02168, 0.02169, 0.02195, 0.02221, 0.02231", \
+            "0.05441, 0.05341, 0.05197, 0.05131, 0.0513, 0.05166", \
+            "0.09857, 0.09743, 0.09513, 0.09285, 0.09232, 0.092" \
           );
         }
       }
@@ -398,9 +398,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           values ( \
             "0.002699, 0.002934, 0.00326, 0.003414, 0.00344, 0.003453", \
             "0.00242, 0.002664, 0.002995, 0.003413, 0.003226, 0.003262", \
-            "0.003972, 0.0042, 0.004538, 0.004881, 0.006407, 0.006426", \
-            "0.01268, 0.01288, 0.0132, 0.01364, 0.01277, 0.0129", \
-            "0.02483, 0.025, 0.02531, 0.02526, 0.0266, 0.02664" \
+            "0.003977, 0.004203, 0.004538, 0.004881, 0.006407, 0.006426", \
+            "0.01269, 0.01288, 0.01321, 0.01364, 0.01277, 0.0129", \
+            "0.02486, 0.02503, 0.02534, 0.02529, 0.0266, 0.02664" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -409,9 +409,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           values ( \
             "0.02792, 0.0282, 0.02852, 0.02868, 0.02866, 0.02922", \
             "0.02778, 0.02807, 0.02842, 0.02874, 0.02901, 0.02903", \
-            "0.02945, 0.02972, 0.03005, 0.03017, 0.03047, 0.03051", \
-            "0.03852, 0.03877, 0.0391, 0.03932, 0.03811, 0.03813", \
-            "0.05116, 0.05138, 0.05173, 0.05191, 0.05207, 0.052" \
+            "0.02943, 0.02971, 0.03005, 0.03017, 0.03047, 0.03051", \
+            "0.03849, 0.03874, 0.03906, 0.03932, 0.03811, 0.03813", \
+            "0.05105, 0.05128, 0.05165, 0.05182, 0.05207, 0.052" \
           );
         }
       }
@@ -424,9 +424,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           values ( \
             "0.01379, 0.01404, 0.01436, 0.01449, 0.0144, 0.01451", \
             "0.01372, 0.01391, 0.01423, 0.01461, 0.0152, 0.01523", \
-            "0.01849, 0.01855, 0.01879, 0.01905, 0.01934, 0.01939", \
-            "0.04558, 0.04542, 0.04543, 0.04562, 0.04578, 0.04581", \
-            "0.08293, 0.08254, 0.08228, 0.08235, 0.0825, 0.08258" \
+            "0.01848, 0.01855, 0.01877, 0.01905, 0.01934, 0.01939", \
+            "0.04555, 0.0454, 0.04537, 0.04562, 0.04578, 0.04581", \
+            "0.08288, 0.0825, 0.08214, 0.0823, 0.08247, 0.08258" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           values ( \
             "0.01253, 0.01283, 0.01315, 0.0133, 0.01339, 0.01298", \
             "0.01243, 0.01266, 0.01301, 0.01324, 0.01466, 0.01467", \
-            "0.01731, 0.01742, 0.01771, 0.01797, 0.01795, 0.01798", \
-            "0.04394, 0.04379, 0.04388, 0.04413, 0.04429, 0.04436", \
-            "0.08065, 0.08024, 0.08007, 0.08021, 0.08044, 0.08054" \
+            "0.01732, 0.01742, 0.01772, 0.01797, 0.01795, 0.01798", \
+            "0.04395, 0.0438, 0.0439, 0.04413, 0.04429, 0.04436", \
+            "0.08067, 0.08026, 0.08011, 0.08023, 0.08045, 0.08054" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
             "0.008242, 0.008485, 0.00881, 0.008954, 0.008922, 0.008979", \
             "0.008072, 0.008288, 0.008614, 0.009011, 0.009211, 0.009248", \
             "0.01123, 0.01138, 0.01166, 0.01197, 0.01287, 0.01291", \
-            "0.02913, 0.02915, 0.02931, 0.02963, 0.02927, 0.02935", \
-            "0.05388, 0.05377, 0.0538, 0.0538, 0.05455, 0.05461" \
+            "0.02912, 0.02914, 0.02929, 0.02963, 0.02927, 0.02935", \
+            "0.05387, 0.05377, 0.05374, 0.05379, 0.05453, 0.05461" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
             "0.02023, 0.02052, 0.02083, 0.02099, 0.02103, 0.0211", \
             "0.0201, 0.02037, 0.02071, 0.02099, 0.02183, 0.02185", \
             "0.02338, 0.02357, 0.02388, 0.02407, 0.02421, 0.02424", \
-            "0.04123, 0.04128, 0.04149, 0.04173, 0.0412, 0.04125", \
-            "0.0659, 0.06581, 0.0659, 0.06606, 0.06625, 0.06627" \
+            "0.04122, 0.04127, 0.04148, 0.04173, 0.0412, 0.04125", \
+            "0.06586, 0.06577, 0.06588, 0.06602, 0.06626, 0.06627" \
           );
         }
       }

@@ -348,8 +348,8 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
             "0.00004321, 0.0001981, 0.0004063, 0.0004907, 0.0004207, 0.0004217", \
             "-0.0001893, -0.00007675, 0.0001166, 0.0002188, 0.0002596, 0.0002719", \
             "0.0001283, 0.0001816, 0.0003238, 0.0004629, 0.0005488, 0.0005843", \
-            "0.003333, 0.003253, 0.003281, 0.003416, 0.003544, 0.003619", \
-            "0.008706, 0.008443, 0.008286, 0.008347, 0.008483, 0.008587" \
+            "0.003334, 0.003253, 0.003284, 0.003416, 0.003544, 0.003619", \
+            "0.008706, 0.008443, 0.008298, 0.008347, 0.008483, 0.008587" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -360,7 +360,7 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
             "0.01168, 0.01183, 0.01203, 0.01206, 0.0121, 0.01211", \
             "0.01192, 0.01199, 0.01217, 0.01233, 0.01241, 0.01244", \
             "0.015, 0.01491, 0.01495, 0.01511, 0.01526, 0.01534", \
-            "0.02046, 0.0202, 0.02003, 0.0201, 0.02027, 0.02038" \
+            "0.02046, 0.0202, 0.02001, 0.0201, 0.02027, 0.02038" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.001935, 0.002089, 0.002303, 0.002382, 0.002471, 0.00247", \
-            "0.001767, 0.00188, 0.002077, 0.002167, 0.002207, 0.002216", \
-            "0.002118, 0.00217, 0.002314, 0.002457, 0.002544, 0.002578", \
-            "0.005623, 0.005525, 0.005546, 0.005683, 0.005818, 0.005896", \
-            "0.01151, 0.01121, 0.01101, 0.01105, 0.01119, 0.0113" \
+            "0.001767, 0.001882, 0.002077, 0.002167, 0.002207, 0.002216", \
+            "0.002118, 0.002173, 0.002314, 0.002457, 0.002544, 0.002578", \
+            "0.005623, 0.005535, 0.005546, 0.005683, 0.005818, 0.005896", \
+            "0.01154, 0.01123, 0.01101, 0.01107, 0.01122, 0.0113" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.009814, 0.01001, 0.01017, 0.01021, 0.01017, 0.0102", \
-            "0.00961, 0.009755, 0.009965, 0.01001, 0.01005, 0.01006", \
-            "0.009878, 0.009946, 0.01013, 0.01029, 0.01037, 0.0104", \
-            "0.01325, 0.01315, 0.01318, 0.01335, 0.0135, 0.01358", \
-            "0.01927, 0.01897, 0.01874, 0.0188, 0.01897, 0.01909" \
+            "0.00961, 0.009754, 0.009965, 0.01001, 0.01005, 0.01006", \
+            "0.009878, 0.009942, 0.01013, 0.01029, 0.01037, 0.0104", \
+            "0.01325, 0.01313, 0.01318, 0.01335, 0.0135, 0.01358", \
+            "0.01922, 0.01895, 0.01874, 0.01876, 0.01892, 0.01909" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
             "0.002297, 0.002453, 0.002654, 0.00272, 0.002814, 0.002817", \
             "0.001931, 0.002085, 0.002273, 0.002292, 0.002311, 0.002315", \
             "0.001819, 0.00197, 0.002151, 0.002311, 0.002329, 0.002332", \
-            "0.002661, 0.002798, 0.002979, 0.003245, 0.00325, 0.003269", \
-            "0.004302, 0.00443, 0.004611, 0.004714, 0.004746, 0.004756" \
+            "0.002662, 0.002799, 0.002979, 0.003245, 0.00325, 0.003269", \
+            "0.004305, 0.004433, 0.004617, 0.004714, 0.004746, 0.004756" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
             "0.01811, 0.01829, 0.01846, 0.01856, 0.01842, 0.01845", \
             "0.01778, 0.01796, 0.01813, 0.0182, 0.01821, 0.01821", \
             "0.01771, 0.01788, 0.01806, 0.01823, 0.01824, 0.01818", \
-            "0.0185, 0.01866, 0.01885, 0.019, 0.01903, 0.01905", \
-            "0.0201, 0.02025, 0.02045, 0.02044, 0.02047, 0.02066" \
+            "0.01849, 0.01866, 0.01884, 0.019, 0.01903, 0.01905", \
+            "0.02009, 0.02025, 0.02043, 0.02044, 0.02047, 0.02066" \
           );
         }
       }
@@ -424,9 +424,9 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           values ( \
             "0.009367, 0.009526, 0.009706, 0.009733, 0.009599, 0.009864", \
             "0.00888, 0.009029, 0.009225, 0.009363, 0.009386, 0.009393", \
-            "0.008778, 0.008894, 0.009077, 0.00915, 0.009189, 0.009383", \
+            "0.008778, 0.008891, 0.009077, 0.00915, 0.009189, 0.009383", \
             "0.01138, 0.01143, 0.01157, 0.01171, 0.01181, 0.01183", \
-            "0.01654, 0.01654, 0.01663, 0.01677, 0.01688, 0.01693" \
+            "0.01654, 0.01654, 0.01662, 0.01677, 0.01688, 0.01693" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           values ( \
             "0.008702, 0.008898, 0.00908, 0.009163, 0.009112, 0.00912", \
             "0.008158, 0.008334, 0.008525, 0.008699, 0.008721, 0.008728", \
-            "0.008068, 0.008208, 0.00842, 0.00857, 0.008609, 0.008622", \
+            "0.008068, 0.00821, 0.00842, 0.00857, 0.008609, 0.008622", \
             "0.01071, 0.01077, 0.01094, 0.0111, 0.01118, 0.01121", \
-            "0.01567, 0.01567, 0.01579, 0.01596, 0.01606, 0.01611" \
+            "0.01567, 0.01567, 0.0158, 0.01596, 0.01606, 0.01611" \
           );
         }
       }
@@ -449,8 +449,8 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           values ( \
             "0.005832, 0.005989, 0.00618, 0.006227, 0.006206, 0.006341", \
             "0.005405, 0.005557, 0.005749, 0.005828, 0.005849, 0.005854", \
-            "0.005299, 0.005432, 0.005614, 0.005731, 0.005759, 0.005857", \
-            "0.007022, 0.007116, 0.007273, 0.007476, 0.007529, 0.007551", \
+            "0.005299, 0.00543, 0.005614, 0.005731, 0.005759, 0.005857", \
+            "0.007023, 0.007116, 0.007273, 0.007476, 0.007529, 0.007551", \
             "0.01042, 0.01049, 0.01062, 0.01074, 0.01081, 0.01084" \
           );
         }
@@ -462,7 +462,7 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
             "0.01297, 0.01314, 0.01333, 0.01345, 0.01347, 0.01347", \
             "0.01289, 0.01305, 0.01324, 0.0134, 0.01343, 0.0134", \
             "0.0146, 0.01472, 0.01489, 0.01505, 0.0151, 0.01513", \
-            "0.01788, 0.01796, 0.01812, 0.0182, 0.01827, 0.01838" \
+            "0.01788, 0.01796, 0.01811, 0.0182, 0.01827, 0.01838" \
           );
         }
       }

@@ -347,9 +347,9 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           values ( \
             "-0.0001025, 0.00008102, 0.0003497, 0.0005372, 0.0004724, 0.001292", \
             "-0.0002064, -0.00009701, 0.0001342, 0.0003783, 0.0006338, 0.0006604", \
-            "0.001213, 0.001221, 0.001357, 0.001547, 0.001706, 0.00177", \
-            "0.01065, 0.01032, 0.01013, 0.01022, 0.0104, 0.01053", \
-            "0.02481, 0.02414, 0.02342, 0.02319, 0.02328, 0.02343" \
+            "0.001213, 0.001221, 0.001359, 0.001547, 0.001706, 0.00177", \
+            "0.01066, 0.01032, 0.01013, 0.01022, 0.01044, 0.01053", \
+            "0.02483, 0.02414, 0.02347, 0.02319, 0.02328, 0.02343" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -359,8 +359,8 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.01475, 0.01498, 0.01522, 0.01529, 0.01533, 0.01593", \
             "0.01463, 0.01478, 0.01505, 0.01523, 0.01541, 0.01542", \
             "0.01595, 0.01598, 0.01616, 0.01639, 0.01654, 0.0166", \
-            "0.02554, 0.02518, 0.025, 0.02513, 0.02536, 0.0255", \
-            "0.04009, 0.0394, 0.03865, 0.03841, 0.03851, 0.03866" \
+            "0.02553, 0.02518, 0.025, 0.02513, 0.0253, 0.0255", \
+            "0.04008, 0.0394, 0.03855, 0.03841, 0.03851, 0.03866" \
           );
         }
       }
@@ -373,8 +373,8 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.002371, 0.002556, 0.002831, 0.003002, 0.002872, 0.003759", \
             "0.002331, 0.002441, 0.002675, 0.002911, 0.00314, 0.003164", \
             "0.003871, 0.003874, 0.004014, 0.00421, 0.004369, 0.004435", \
-            "0.01421, 0.01382, 0.01358, 0.01366, 0.01386, 0.01397", \
-            "0.02959, 0.02887, 0.02802, 0.02769, 0.02773, 0.02786" \
+            "0.01421, 0.01382, 0.01359, 0.01368, 0.01386, 0.01397", \
+            "0.02959, 0.02892, 0.02804, 0.02769, 0.02773, 0.02786" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -384,8 +384,8 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.01207, 0.0123, 0.01255, 0.01261, 0.01273, 0.01322", \
             "0.01197, 0.01212, 0.0124, 0.01258, 0.01277, 0.01277", \
             "0.0134, 0.01342, 0.0136, 0.01383, 0.01399, 0.01405", \
-            "0.0239, 0.0235, 0.02326, 0.02337, 0.02358, 0.02375", \
-            "0.03971, 0.03899, 0.03811, 0.03777, 0.03784, 0.03799" \
+            "0.0239, 0.0235, 0.02324, 0.02334, 0.02358, 0.02375", \
+            "0.03971, 0.03888, 0.03807, 0.03777, 0.03784, 0.03799" \
           );
         }
       }
@@ -398,9 +398,9 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           values ( \
             "0.002521, 0.002718, 0.002977, 0.003137, 0.003031, 0.002992", \
             "0.002098, 0.002297, 0.002555, 0.002476, 0.002217, 0.002219", \
-            "0.002258, 0.002451, 0.002702, 0.002618, 0.003346, 0.003353", \
-            "0.004954, 0.005126, 0.005376, 0.005531, 0.005878, 0.005912", \
-            "0.009103, 0.009261, 0.009509, 0.009625, 0.01001, 0.01008" \
+            "0.002259, 0.002451, 0.002702, 0.002618, 0.003346, 0.003353", \
+            "0.004959, 0.005129, 0.005382, 0.005531, 0.005878, 0.005912", \
+            "0.009111, 0.009267, 0.009524, 0.009636, 0.01001, 0.01008" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.02262, 0.02286, 0.02309, 0.02318, 0.02321, 0.02294", \
             "0.02229, 0.02252, 0.02276, 0.02273, 0.02292, 0.02292", \
             "0.02251, 0.02274, 0.02298, 0.02313, 0.02374, 0.02375", \
-            "0.02531, 0.02552, 0.02577, 0.02596, 0.02632, 0.02544", \
-            "0.02962, 0.02982, 0.03008, 0.03031, 0.03065, 0.03069" \
+            "0.0253, 0.02551, 0.02576, 0.02596, 0.02632, 0.02544", \
+            "0.0296, 0.0298, 0.03004, 0.03031, 0.03065, 0.03069" \
           );
         }
       }
@@ -425,8 +425,8 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.01143, 0.01164, 0.0119, 0.01196, 0.01191, 0.0126", \
             "0.01091, 0.01108, 0.01134, 0.01171, 0.01109, 0.01106", \
             "0.01164, 0.01175, 0.01198, 0.01215, 0.01204, 0.01206", \
-            "0.02034, 0.02035, 0.02048, 0.02067, 0.02084, 0.02086", \
-            "0.03379, 0.03371, 0.03376, 0.03391, 0.03407, 0.03416" \
+            "0.02034, 0.02035, 0.02047, 0.02065, 0.02084, 0.02086", \
+            "0.03378, 0.0337, 0.03376, 0.03391, 0.03407, 0.03416" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -436,7 +436,7 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.01051, 0.01076, 0.01099, 0.01118, 0.01101, 0.01139", \
             "0.009895, 0.01011, 0.01038, 0.01046, 0.01013, 0.01014", \
             "0.01068, 0.01084, 0.01111, 0.01129, 0.01131, 0.01133", \
-            "0.01911, 0.01914, 0.01932, 0.01954, 0.01966, 0.01971", \
+            "0.01912, 0.01914, 0.01933, 0.01954, 0.01966, 0.01971", \
             "0.03202, 0.03195, 0.03204, 0.03226, 0.03242, 0.03249" \
           );
         }
@@ -449,9 +449,9 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           values ( \
             "0.006976, 0.007179, 0.007438, 0.007548, 0.00747, 0.007796", \
             "0.006501, 0.006691, 0.006947, 0.007092, 0.006652, 0.006642", \
-            "0.006947, 0.007102, 0.007343, 0.007385, 0.007691, 0.007707", \
-            "0.01265, 0.01274, 0.01293, 0.0131, 0.01336, 0.01338", \
-            "0.02144, 0.02148, 0.02163, 0.02177, 0.02204, 0.02212" \
+            "0.006948, 0.007102, 0.007343, 0.007385, 0.007691, 0.007707", \
+            "0.01265, 0.01274, 0.01292, 0.01309, 0.01336, 0.01338", \
+            "0.02144, 0.02148, 0.02164, 0.02177, 0.02204, 0.02212" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
             "0.01657, 0.01681, 0.01704, 0.01718, 0.01711, 0.01716", \
             "0.01609, 0.01632, 0.01657, 0.0166, 0.01652, 0.01653", \
             "0.0166, 0.01679, 0.01704, 0.01721, 0.01753, 0.01754", \
-            "0.02221, 0.02233, 0.02255, 0.02275, 0.02299, 0.02257", \
-            "0.03082, 0.03088, 0.03106, 0.03129, 0.03154, 0.03159" \
+            "0.02221, 0.02233, 0.02254, 0.02275, 0.02299, 0.02257", \
+            "0.03081, 0.03088, 0.03104, 0.03129, 0.03154, 0.03159" \
           );
         }
       }

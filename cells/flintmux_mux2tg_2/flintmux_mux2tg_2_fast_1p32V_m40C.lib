@@ -346,10 +346,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.005116, 0.005419, 0.006068, 0.006493, 0.00678, 0.00667", \
-            "0.005917, 0.005837, 0.006159, 0.006658, 0.006944, 0.007035", \
-            "0.01226, 0.01136, 0.01097, 0.01118, 0.01151, 0.01168", \
-            "0.04556, 0.04293, 0.03971, 0.03825, 0.03786, 0.03787", \
-            "0.0917, 0.08845, 0.08262, 0.07855, 0.07644, 0.07567" \
+            "0.005919, 0.005837, 0.006159, 0.006658, 0.006944, 0.007035", \
+            "0.01227, 0.01136, 0.01098, 0.01118, 0.01151, 0.01168", \
+            "0.04556, 0.04293, 0.03979, 0.03825, 0.03804, 0.03787", \
+            "0.0917, 0.08869, 0.08276, 0.07855, 0.07654, 0.07585" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -358,9 +358,9 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           values ( \
             "0.02347, 0.02389, 0.0246, 0.02498, 0.02521, 0.02561", \
             "0.02426, 0.02424, 0.0247, 0.02522, 0.02558, 0.02568", \
-            "0.03059, 0.02959, 0.02929, 0.02957, 0.02998, 0.03016", \
-            "0.06396, 0.06133, 0.05792, 0.05656, 0.05639, 0.05651", \
-            "0.1103, 0.1072, 0.1011, 0.09686, 0.09513, 0.09459" \
+            "0.03058, 0.02959, 0.02926, 0.02957, 0.02998, 0.03016", \
+            "0.06396, 0.06133, 0.05774, 0.05656, 0.05598, 0.05651", \
+            "0.1103, 0.1066, 0.1008, 0.09686, 0.09492, 0.09419" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.008382, 0.008687, 0.009351, 0.00978, 0.01005, 0.01174", \
-            "0.009258, 0.009163, 0.009481, 0.009982, 0.01024, 0.01033", \
+            "0.009258, 0.009183, 0.009481, 0.009982, 0.01024, 0.01033", \
             "0.01618, 0.0152, 0.01476, 0.01494, 0.01529, 0.01547", \
-            "0.05279, 0.05011, 0.04653, 0.04474, 0.04418, 0.04411", \
-            "0.1032, 0.09999, 0.09388, 0.08908, 0.08648, 0.08543" \
+            "0.05289, 0.05019, 0.04656, 0.04481, 0.04426, 0.04411", \
+            "0.1033, 0.1001, 0.09393, 0.08922, 0.08648, 0.08543" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02005, 0.02048, 0.02121, 0.02158, 0.02184, 0.02201", \
-            "0.02088, 0.02084, 0.02131, 0.02182, 0.02221, 0.02232", \
+            "0.02088, 0.0208, 0.02131, 0.02182, 0.02221, 0.02232", \
             "0.02773, 0.02666, 0.02627, 0.02659, 0.02697, 0.02716", \
-            "0.0644, 0.06173, 0.05794, 0.05624, 0.05591, 0.05599", \
-            "0.1151, 0.1119, 0.1056, 0.1006, 0.09819, 0.09727" \
+            "0.0641, 0.06152, 0.05786, 0.05605, 0.05569, 0.05599", \
+            "0.1147, 0.1117, 0.1055, 0.1002, 0.09819, 0.09727" \
           );
         }
       }
@@ -398,9 +398,9 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           values ( \
             "0.008091, 0.008491, 0.00917, 0.009561, 0.009576, 0.009728", \
             "0.007798, 0.008209, 0.008881, 0.00938, 0.009134, 0.009223", \
-            "0.009323, 0.00971, 0.01036, 0.01089, 0.01233, 0.01237", \
-            "0.01799, 0.01831, 0.01894, 0.01953, 0.01811, 0.01826", \
-            "0.03012, 0.0304, 0.031, 0.03131, 0.03215, 0.03246" \
+            "0.009326, 0.00971, 0.01036, 0.01089, 0.01233, 0.01237", \
+            "0.01801, 0.01833, 0.01895, 0.01953, 0.01811, 0.01826", \
+            "0.03015, 0.03043, 0.03103, 0.03132, 0.03215, 0.03246" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -409,9 +409,9 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           values ( \
             "0.03328, 0.03379, 0.03449, 0.03485, 0.03492, 0.03572", \
             "0.03313, 0.03364, 0.03435, 0.0347, 0.03462, 0.03467", \
-            "0.03477, 0.03525, 0.03597, 0.03639, 0.03604, 0.0361", \
-            "0.0438, 0.04423, 0.04492, 0.04535, 0.0443, 0.04432", \
-            "0.05641, 0.0568, 0.0575, 0.05794, 0.05755, 0.05755" \
+            "0.03476, 0.03525, 0.03597, 0.03639, 0.03604, 0.0361", \
+            "0.04372, 0.04415, 0.04488, 0.04535, 0.0443, 0.04432", \
+            "0.05631, 0.0567, 0.05741, 0.05787, 0.05755, 0.05755" \
           );
         }
       }
@@ -424,9 +424,9 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           values ( \
             "0.01935, 0.01977, 0.02045, 0.02078, 0.02085, 0.02112", \
             "0.01923, 0.01953, 0.02017, 0.02057, 0.02113, 0.02121", \
-            "0.02397, 0.02397, 0.02435, 0.02486, 0.0258, 0.02587", \
-            "0.05135, 0.05065, 0.05039, 0.0506, 0.05098, 0.05115", \
-            "0.08953, 0.08816, 0.08722, 0.08709, 0.08721, 0.08748" \
+            "0.02396, 0.02397, 0.02434, 0.02486, 0.0258, 0.02587", \
+            "0.05133, 0.05064, 0.05033, 0.05052, 0.05098, 0.05115", \
+            "0.08949, 0.08813, 0.08709, 0.08704, 0.08721, 0.08748" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           values ( \
             "0.01782, 0.01835, 0.01907, 0.01943, 0.01967, 0.02001", \
             "0.01764, 0.01804, 0.01876, 0.01929, 0.01991, 0.01998", \
-            "0.02252, 0.02258, 0.02309, 0.02359, 0.02407, 0.02415", \
-            "0.04952, 0.04876, 0.04861, 0.04897, 0.04929, 0.04943", \
-            "0.08703, 0.08557, 0.08469, 0.08473, 0.08504, 0.0852" \
+            "0.02252, 0.02258, 0.0231, 0.02359, 0.02407, 0.02415", \
+            "0.04953, 0.04876, 0.04863, 0.04899, 0.04929, 0.04943", \
+            "0.08704, 0.08558, 0.08473, 0.08475, 0.08504, 0.0852" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
             "0.01372, 0.01413, 0.01481, 0.01517, 0.01521, 0.01543", \
             "0.01352, 0.01387, 0.01453, 0.01497, 0.01513, 0.01522", \
             "0.01664, 0.01684, 0.01735, 0.01787, 0.01906, 0.01912", \
-            "0.03467, 0.03448, 0.03466, 0.03507, 0.03454, 0.03471", \
-            "0.05982, 0.05928, 0.05911, 0.0592, 0.05968, 0.05997" \
+            "0.03467, 0.03449, 0.03464, 0.03502, 0.03454, 0.03471", \
+            "0.05982, 0.05928, 0.05906, 0.05918, 0.05968, 0.05997" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
             "0.02555, 0.02607, 0.02678, 0.02714, 0.02729, 0.02786", \
             "0.02539, 0.02584, 0.02655, 0.027, 0.02727, 0.02733", \
             "0.02864, 0.02891, 0.02953, 0.02999, 0.03006, 0.03013", \
-            "0.04666, 0.04649, 0.04677, 0.04716, 0.0468, 0.04688", \
-            "0.07172, 0.07118, 0.07109, 0.07134, 0.0713, 0.07138" \
+            "0.04662, 0.04646, 0.04676, 0.04717, 0.0468, 0.04688", \
+            "0.07168, 0.07114, 0.07107, 0.07131, 0.0713, 0.07138" \
           );
         }
       }

@@ -345,11 +345,11 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.003284, 0.003579, 0.004007, 0.004206, 0.004377, 0.004392", \
-            "0.003001, 0.003205, 0.003583, 0.003897, 0.004009, 0.004045", \
-            "0.003267, 0.003321, 0.00357, 0.003846, 0.004028, 0.004107", \
+            "0.003285, 0.003579, 0.004007, 0.004206, 0.004377, 0.004392", \
+            "0.003001, 0.003207, 0.003583, 0.003897, 0.004009, 0.004045", \
+            "0.003267, 0.003326, 0.00357, 0.003846, 0.004028, 0.004107", \
             "0.006585, 0.006199, 0.006096, 0.006263, 0.00648, 0.00662", \
-            "0.01243, 0.01153, 0.01094, 0.0109, 0.01106, 0.01122" \
+            "0.01243, 0.01156, 0.01095, 0.01093, 0.01111, 0.01122" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -360,7 +360,7 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
             "0.01491, 0.01517, 0.01561, 0.01582, 0.01591, 0.01595", \
             "0.01513, 0.0152, 0.01552, 0.01585, 0.01602, 0.0161", \
             "0.01831, 0.0179, 0.01779, 0.018, 0.01825, 0.0184", \
-            "0.02418, 0.0233, 0.02264, 0.02261, 0.02282, 0.023" \
+            "0.02418, 0.02326, 0.02263, 0.02255, 0.02274, 0.023" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.005261, 0.005557, 0.006002, 0.006193, 0.006383, 0.006391", \
-            "0.005022, 0.005227, 0.00561, 0.005919, 0.006027, 0.006061", \
-            "0.005312, 0.005359, 0.005605, 0.005887, 0.006072, 0.006149", \
-            "0.008989, 0.008549, 0.008406, 0.008569, 0.008791, 0.008937", \
-            "0.01555, 0.01457, 0.01385, 0.01376, 0.01394, 0.01408" \
+            "0.005027, 0.005227, 0.00561, 0.005919, 0.006027, 0.006061", \
+            "0.005318, 0.005359, 0.005612, 0.005887, 0.006072, 0.006149", \
+            "0.009002, 0.008556, 0.008406, 0.008569, 0.008791, 0.008937", \
+            "0.01557, 0.01458, 0.01385, 0.01377, 0.01394, 0.01408" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -383,9 +383,9 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           values ( \
             "0.01307, 0.01345, 0.01389, 0.01402, 0.01414, 0.01414", \
             "0.0128, 0.01307, 0.01351, 0.01372, 0.01381, 0.01384", \
-            "0.01305, 0.01311, 0.01343, 0.01376, 0.01394, 0.01401", \
-            "0.01657, 0.01612, 0.01596, 0.01617, 0.01642, 0.01657", \
-            "0.0232, 0.02224, 0.02145, 0.02135, 0.02152, 0.02175" \
+            "0.01304, 0.01311, 0.01342, 0.01376, 0.01394, 0.01401", \
+            "0.01655, 0.01611, 0.01596, 0.01617, 0.01642, 0.01657", \
+            "0.02317, 0.02223, 0.02145, 0.02133, 0.02152, 0.02175" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
             "0.005559, 0.005858, 0.006274, 0.006459, 0.006472, 0.00649", \
             "0.00519, 0.005487, 0.005894, 0.006117, 0.006171, 0.006186", \
             "0.005071, 0.005364, 0.005774, 0.005921, 0.005992, 0.006014", \
-            "0.005895, 0.006166, 0.006557, 0.006826, 0.006814, 0.006888", \
-            "0.007519, 0.007771, 0.008149, 0.008259, 0.008369, 0.008394" \
+            "0.005902, 0.006171, 0.006557, 0.006826, 0.006814, 0.006888", \
+            "0.007522, 0.007781, 0.008154, 0.008259, 0.008369, 0.008394" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
             "0.02139, 0.02175, 0.02216, 0.02236, 0.02233, 0.02231", \
             "0.02106, 0.02142, 0.02184, 0.02211, 0.02216, 0.02218", \
             "0.02098, 0.02134, 0.02176, 0.02192, 0.02199, 0.02205", \
-            "0.02176, 0.02209, 0.02251, 0.02268, 0.02279, 0.02276", \
-            "0.02335, 0.02366, 0.02408, 0.02429, 0.02437, 0.02436" \
+            "0.02174, 0.02208, 0.02251, 0.02268, 0.02279, 0.02276", \
+            "0.02335, 0.02364, 0.02407, 0.02429, 0.02437, 0.02436" \
           );
         }
       }
@@ -424,20 +424,20 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           values ( \
             "0.01274, 0.01305, 0.01348, 0.01358, 0.01378, 0.01374", \
             "0.01225, 0.01253, 0.01294, 0.01298, 0.01306, 0.01304", \
-            "0.0121, 0.01232, 0.0127, 0.01287, 0.01297, 0.01299", \
+            "0.01209, 0.01232, 0.0127, 0.01287, 0.01297, 0.01299", \
             "0.01464, 0.0147, 0.01493, 0.01524, 0.0154, 0.01551", \
-            "0.01979, 0.01971, 0.01982, 0.02007, 0.02028, 0.02039" \
+            "0.01979, 0.01971, 0.01981, 0.02005, 0.02028, 0.02039" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01193, 0.01232, 0.01275, 0.01295, 0.01296, 0.01298", \
+            "0.01192, 0.01232, 0.01275, 0.01295, 0.01296, 0.01298", \
             "0.01138, 0.01173, 0.01216, 0.01233, 0.01238, 0.0124", \
             "0.01125, 0.01151, 0.01194, 0.0122, 0.01229, 0.01233", \
             "0.01385, 0.01392, 0.01423, 0.01456, 0.01473, 0.01481", \
-            "0.01883, 0.01873, 0.01888, 0.01918, 0.0194, 0.0195" \
+            "0.01883, 0.01873, 0.01889, 0.01919, 0.0194, 0.0195" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.009149, 0.009455, 0.009875, 0.01002, 0.01012, 0.01012", \
+            "0.009151, 0.009455, 0.009875, 0.01002, 0.01012, 0.01012", \
             "0.008718, 0.009011, 0.009414, 0.009547, 0.009617, 0.009614", \
-            "0.008585, 0.008841, 0.009235, 0.009394, 0.00948, 0.009502", \
+            "0.008582, 0.00884, 0.009235, 0.009394, 0.00948, 0.009502", \
             "0.01027, 0.01043, 0.01075, 0.01103, 0.01111, 0.0112", \
-            "0.01366, 0.01374, 0.01398, 0.01416, 0.01432, 0.01439" \
+            "0.01366, 0.01374, 0.01398, 0.01415, 0.01432, 0.01439" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
             "0.01666, 0.01703, 0.01745, 0.01765, 0.01765, 0.01765", \
             "0.01622, 0.01657, 0.017, 0.01722, 0.01727, 0.01729", \
             "0.01612, 0.01643, 0.01685, 0.01706, 0.01714, 0.01719", \
-            "0.01781, 0.01801, 0.01837, 0.01862, 0.01876, 0.01879", \
-            "0.02109, 0.0212, 0.02148, 0.02174, 0.02188, 0.02193" \
+            "0.0178, 0.018, 0.01837, 0.01862, 0.01876, 0.01879", \
+            "0.02109, 0.02118, 0.02148, 0.02174, 0.02188, 0.02193" \
           );
         }
       }

@@ -348,8 +348,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.004074, 0.004408, 0.004959, 0.005315, 0.005404, 0.006278", \
             "0.003897, 0.004061, 0.004492, 0.004881, 0.005271, 0.005335", \
             "0.005281, 0.005136, 0.005288, 0.005643, 0.005902, 0.00604", \
-            "0.0154, 0.01424, 0.01351, 0.01348, 0.01374, 0.0139", \
-            "0.03111, 0.02917, 0.02711, 0.02635, 0.02629, 0.02644" \
+            "0.0154, 0.01424, 0.01353, 0.01351, 0.01374, 0.0139", \
+            "0.03111, 0.02917, 0.02715, 0.02635, 0.02629, 0.02644" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -359,8 +359,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.01895, 0.01938, 0.01995, 0.02015, 0.02033, 0.02072", \
             "0.01877, 0.01901, 0.01954, 0.01987, 0.02009, 0.02015", \
             "0.02011, 0.01997, 0.02022, 0.02062, 0.0209, 0.02103", \
-            "0.03033, 0.02913, 0.02834, 0.02838, 0.02863, 0.02892", \
-            "0.04639, 0.04447, 0.04227, 0.04148, 0.04147, 0.04165" \
+            "0.03033, 0.02913, 0.02831, 0.02832, 0.02863, 0.02892", \
+            "0.04639, 0.04447, 0.0422, 0.04148, 0.04147, 0.04165" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.006646, 0.006983, 0.007548, 0.007901, 0.007975, 0.008622", \
-            "0.00651, 0.006671, 0.007107, 0.007503, 0.007856, 0.007914", \
-            "0.008006, 0.007836, 0.007976, 0.00833, 0.008602, 0.008741", \
-            "0.01932, 0.01806, 0.01718, 0.0171, 0.01733, 0.01751", \
-            "0.03681, 0.0348, 0.03244, 0.03142, 0.03124, 0.03135" \
+            "0.00651, 0.006678, 0.007107, 0.007503, 0.007856, 0.007914", \
+            "0.008006, 0.007848, 0.007976, 0.00833, 0.008602, 0.008741", \
+            "0.01932, 0.01809, 0.01718, 0.0171, 0.01733, 0.01751", \
+            "0.03686, 0.03484, 0.03244, 0.03148, 0.03134, 0.03135" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01624, 0.0167, 0.01728, 0.01749, 0.01768, 0.01813", \
-            "0.01607, 0.01631, 0.01684, 0.01718, 0.01743, 0.01749", \
-            "0.01751, 0.01734, 0.01757, 0.01798, 0.01825, 0.01838", \
-            "0.02892, 0.02762, 0.02665, 0.02661, 0.02693, 0.02719", \
-            "0.04679, 0.04481, 0.04228, 0.04125, 0.04114, 0.04131" \
+            "0.01607, 0.0163, 0.01684, 0.01718, 0.01743, 0.01749", \
+            "0.01751, 0.01732, 0.01757, 0.01798, 0.01825, 0.01838", \
+            "0.02892, 0.02756, 0.02665, 0.02661, 0.02693, 0.02719", \
+            "0.04666, 0.04473, 0.04228, 0.04112, 0.04091, 0.04131" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.006734, 0.007101, 0.007649, 0.007974, 0.007859, 0.007361", \
             "0.006305, 0.006674, 0.00722, 0.007506, 0.008257, 0.008274", \
             "0.006453, 0.006811, 0.007349, 0.007622, 0.008746, 0.008793", \
-            "0.009117, 0.009441, 0.009951, 0.01011, 0.01108, 0.01105", \
-            "0.01325, 0.01354, 0.01404, 0.01424, 0.01427, 0.01428" \
+            "0.009131, 0.009451, 0.009962, 0.01011, 0.01108, 0.01105", \
+            "0.01325, 0.01356, 0.01405, 0.01424, 0.01427, 0.01428" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.02684, 0.02729, 0.02785, 0.02809, 0.02799, 0.02792", \
             "0.0265, 0.02696, 0.02751, 0.02761, 0.02803, 0.02804", \
             "0.02672, 0.02716, 0.02772, 0.02788, 0.02826, 0.02832", \
-            "0.02949, 0.02989, 0.03045, 0.03074, 0.03084, 0.03094", \
-            "0.03378, 0.03416, 0.03471, 0.03502, 0.03544, 0.03547" \
+            "0.02944, 0.02986, 0.03044, 0.03074, 0.03084, 0.03094", \
+            "0.03376, 0.03411, 0.03468, 0.03502, 0.03544, 0.03547" \
           );
         }
       }
@@ -425,8 +425,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.01579, 0.01617, 0.01672, 0.01693, 0.01708, 0.0176", \
             "0.01523, 0.01556, 0.01609, 0.01642, 0.01642, 0.01641", \
             "0.0159, 0.01609, 0.01654, 0.01699, 0.01704, 0.01709", \
-            "0.02456, 0.02445, 0.02461, 0.02494, 0.02517, 0.02536", \
-            "0.03813, 0.03772, 0.03764, 0.03786, 0.03812, 0.0383" \
+            "0.02456, 0.02445, 0.0246, 0.02492, 0.02517, 0.02536", \
+            "0.03812, 0.03772, 0.0376, 0.03786, 0.03812, 0.0383" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -436,8 +436,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.01466, 0.01515, 0.01571, 0.01604, 0.01593, 0.01626", \
             "0.01402, 0.01443, 0.01501, 0.01536, 0.0152, 0.01523", \
             "0.01475, 0.01501, 0.01554, 0.0159, 0.01599, 0.01605", \
-            "0.02318, 0.02308, 0.02333, 0.02374, 0.02402, 0.02413", \
-            "0.03622, 0.03579, 0.03578, 0.0361, 0.0364, 0.03655" \
+            "0.02319, 0.02308, 0.02334, 0.02374, 0.02402, 0.02413", \
+            "0.03623, 0.03579, 0.03579, 0.0361, 0.0364, 0.03655" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.01126, 0.01163, 0.01219, 0.01245, 0.01247, 0.01248", \
             "0.01077, 0.01112, 0.01166, 0.01196, 0.01234, 0.01234", \
             "0.01117, 0.01145, 0.01194, 0.01231, 0.01289, 0.01294", \
-            "0.01684, 0.01695, 0.01728, 0.01753, 0.01813, 0.01821", \
-            "0.02569, 0.02563, 0.02584, 0.02605, 0.0262, 0.02629" \
+            "0.01685, 0.01695, 0.01728, 0.01752, 0.01813, 0.01821", \
+            "0.02569, 0.02564, 0.02583, 0.02605, 0.0262, 0.02629" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
             "0.02075, 0.02122, 0.02178, 0.02207, 0.02196, 0.02209", \
             "0.02026, 0.0207, 0.02126, 0.02148, 0.02162, 0.02163", \
             "0.02073, 0.02109, 0.02163, 0.02189, 0.02212, 0.02218", \
-            "0.02633, 0.02648, 0.02689, 0.02724, 0.02743, 0.02754", \
-            "0.035, 0.03498, 0.03524, 0.03556, 0.03592, 0.03601" \
+            "0.02631, 0.02647, 0.02689, 0.02724, 0.02743, 0.02754", \
+            "0.035, 0.03495, 0.03523, 0.03556, 0.03592, 0.03601" \
           );
         }
       }

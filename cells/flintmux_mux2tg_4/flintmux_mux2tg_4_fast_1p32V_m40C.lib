@@ -348,8 +348,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.01494, 0.01543, 0.01667, 0.01757, 0.01826, 0.01833", \
             "0.01687, 0.01649, 0.01701, 0.01792, 0.01887, 0.01909", \
             "0.02959, 0.02715, 0.02596, 0.02619, 0.0268, 0.02714", \
-            "0.09388, 0.0879, 0.07975, 0.07574, 0.07433, 0.07403", \
-            "0.1816, 0.1745, 0.1608, 0.1504, 0.1448, 0.1424" \
+            "0.09388, 0.0881, 0.07984, 0.07594, 0.07457, 0.07403", \
+            "0.1819, 0.1748, 0.161, 0.1508, 0.1448, 0.1424" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -359,8 +359,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.0366, 0.03728, 0.0387, 0.03951, 0.04004, 0.0414", \
             "0.03846, 0.03811, 0.0389, 0.03993, 0.04097, 0.0412", \
             "0.05099, 0.0483, 0.04712, 0.04759, 0.04842, 0.04881", \
-            "0.1155, 0.1096, 0.1008, 0.09694, 0.096, 0.096", \
-            "0.2041, 0.1972, 0.1831, 0.172, 0.1666, 0.1644" \
+            "0.1155, 0.1091, 0.1007, 0.09646, 0.09544, 0.096", \
+            "0.2032, 0.1965, 0.1827, 0.171, 0.1666, 0.1644" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01838, 0.01887, 0.02011, 0.021, 0.02164, 0.02424", \
-            "0.02034, 0.01995, 0.02047, 0.02138, 0.02229, 0.02251", \
-            "0.03319, 0.03073, 0.02952, 0.02973, 0.03037, 0.03071", \
-            "0.09831, 0.09233, 0.08408, 0.07996, 0.0785, 0.07817", \
-            "0.187, 0.18, 0.1663, 0.1556, 0.1498, 0.1473" \
+            "0.02034, 0.01999, 0.02047, 0.02138, 0.02229, 0.02251", \
+            "0.03319, 0.03079, 0.02952, 0.02973, 0.03037, 0.03071", \
+            "0.09845, 0.09243, 0.08413, 0.08007, 0.07863, 0.07817", \
+            "0.1872, 0.1802, 0.1664, 0.1558, 0.1498, 0.1473" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03312, 0.03382, 0.03524, 0.03604, 0.03663, 0.03764", \
-            "0.03497, 0.03461, 0.0354, 0.03642, 0.0375, 0.03769", \
-            "0.04762, 0.04491, 0.04371, 0.0442, 0.045, 0.04539", \
-            "0.1129, 0.107, 0.09817, 0.09416, 0.09317, 0.09317", \
-            "0.2025, 0.1957, 0.1815, 0.1702, 0.1648, 0.1626" \
+            "0.03497, 0.03453, 0.0354, 0.03642, 0.0375, 0.03769", \
+            "0.04762, 0.04478, 0.04371, 0.0442, 0.045, 0.04539", \
+            "0.1125, 0.1067, 0.09805, 0.09386, 0.09283, 0.09317", \
+            "0.202, 0.1953, 0.1813, 0.1696, 0.1648, 0.1626" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.01781, 0.01851, 0.01984, 0.02064, 0.02065, 0.02074", \
             "0.0175, 0.0182, 0.01952, 0.02028, 0.01953, 0.01967", \
             "0.01905, 0.01972, 0.02102, 0.02172, 0.02331, 0.02348", \
-            "0.0279, 0.02844, 0.02966, 0.03029, 0.03038, 0.03049", \
-            "0.04012, 0.04057, 0.04171, 0.04295, 0.04443, 0.0447" \
+            "0.02793, 0.02847, 0.02967, 0.03029, 0.03038, 0.03049", \
+            "0.04015, 0.0406, 0.04173, 0.04295, 0.04443, 0.0447" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.04635, 0.04723, 0.04867, 0.04943, 0.04972, 0.05122", \
             "0.0462, 0.04708, 0.04851, 0.04934, 0.0484, 0.04847", \
             "0.04784, 0.04868, 0.05013, 0.0511, 0.04975, 0.04983", \
-            "0.05705, 0.05776, 0.05914, 0.06004, 0.05974, 0.0598", \
-            "0.06975, 0.07039, 0.07172, 0.07271, 0.07161, 0.07176" \
+            "0.05697, 0.05769, 0.05911, 0.06004, 0.05974, 0.0598", \
+            "0.06965, 0.07029, 0.07166, 0.07271, 0.07161, 0.07176" \
           );
         }
       }
@@ -425,8 +425,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.02908, 0.02979, 0.03113, 0.03188, 0.03237, 0.03236", \
             "0.02899, 0.02947, 0.03064, 0.03133, 0.03009, 0.03019", \
             "0.03449, 0.03431, 0.03493, 0.03592, 0.03581, 0.03602", \
-            "0.06693, 0.06502, 0.06416, 0.06443, 0.06488, 0.0652", \
-            "0.1121, 0.1087, 0.1062, 0.1056, 0.1058, 0.1062" \
+            "0.06693, 0.06491, 0.06411, 0.06435, 0.06488, 0.0652", \
+            "0.112, 0.1086, 0.1061, 0.1056, 0.1058, 0.1062" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -436,8 +436,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.0309, 0.0318, 0.03327, 0.03407, 0.03443, 0.03634", \
             "0.03071, 0.03135, 0.03274, 0.03361, 0.03326, 0.03336", \
             "0.03634, 0.03624, 0.03714, 0.03818, 0.03938, 0.03958", \
-            "0.06842, 0.06627, 0.06557, 0.06613, 0.06682, 0.06716", \
-            "0.1127, 0.109, 0.1065, 0.1064, 0.1069, 0.1072" \
+            "0.06842, 0.06631, 0.06559, 0.06615, 0.06682, 0.06716", \
+            "0.1127, 0.1091, 0.1066, 0.1064, 0.1069, 0.1072" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.02345, 0.02415, 0.02548, 0.02626, 0.02651, 0.02655", \
             "0.02325, 0.02383, 0.02508, 0.02581, 0.02481, 0.02493", \
             "0.02677, 0.02702, 0.02797, 0.02882, 0.02956, 0.02975", \
-            "0.04742, 0.04673, 0.04691, 0.04736, 0.04763, 0.04785", \
-            "0.07613, 0.07464, 0.07396, 0.07427, 0.07514, 0.07545" \
+            "0.04743, 0.04669, 0.04689, 0.04732, 0.04763, 0.04785", \
+            "0.07607, 0.07458, 0.07392, 0.07427, 0.07514, 0.07545" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
             "0.03862, 0.03951, 0.04097, 0.04175, 0.04207, 0.04378", \
             "0.03845, 0.03921, 0.04062, 0.04148, 0.04083, 0.04092", \
             "0.04209, 0.04246, 0.04363, 0.04464, 0.04456, 0.04471", \
-            "0.06273, 0.06202, 0.06235, 0.06308, 0.06328, 0.06348", \
-            "0.09122, 0.08971, 0.08913, 0.08955, 0.08925, 0.0895" \
+            "0.06269, 0.062, 0.06235, 0.06309, 0.06328, 0.06348", \
+            "0.09119, 0.08969, 0.08911, 0.08955, 0.08925, 0.0895" \
           );
         }
       }

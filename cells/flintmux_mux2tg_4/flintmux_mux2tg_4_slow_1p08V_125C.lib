@@ -346,10 +346,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.009258, 0.00981, 0.01064, 0.01107, 0.01139, 0.01143", \
-            "0.008914, 0.009292, 0.01002, 0.0107, 0.01095, 0.01105", \
-            "0.009522, 0.009558, 0.01002, 0.0106, 0.01099, 0.01115", \
-            "0.0161, 0.015, 0.01458, 0.01485, 0.01527, 0.01555", \
-            "0.02749, 0.02518, 0.02348, 0.02316, 0.02347, 0.0237" \
+            "0.008933, 0.009292, 0.01002, 0.0107, 0.01095, 0.01105", \
+            "0.009538, 0.009564, 0.01004, 0.0106, 0.01099, 0.01115", \
+            "0.01613, 0.01501, 0.01458, 0.01485, 0.01527, 0.01555", \
+            "0.02753, 0.0252, 0.02348, 0.0232, 0.02347, 0.0237" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02318, 0.02385, 0.02473, 0.0251, 0.02535, 0.02535", \
-            "0.02287, 0.02335, 0.02422, 0.02476, 0.02498, 0.02506", \
-            "0.02339, 0.02345, 0.02404, 0.0247, 0.02507, 0.02524", \
-            "0.0297, 0.02854, 0.02807, 0.02841, 0.02889, 0.02919", \
-            "0.04111, 0.03886, 0.03696, 0.03664, 0.03686, 0.0373" \
+            "0.02284, 0.02335, 0.02422, 0.02476, 0.02498, 0.02506", \
+            "0.02337, 0.02344, 0.02401, 0.0247, 0.02507, 0.02524", \
+            "0.02965, 0.02851, 0.02807, 0.02841, 0.02889, 0.02919", \
+            "0.04105, 0.03883, 0.03696, 0.03658, 0.03686, 0.0373" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01135, 0.0119, 0.01273, 0.01318, 0.01334, 0.01339", \
-            "0.01105, 0.01143, 0.01216, 0.01282, 0.01307, 0.01315", \
-            "0.01166, 0.0117, 0.01217, 0.01274, 0.01313, 0.01329", \
-            "0.01833, 0.01721, 0.01678, 0.01704, 0.01746, 0.01775", \
-            "0.02989, 0.02755, 0.02581, 0.0255, 0.02575, 0.02601" \
+            "0.01106, 0.01143, 0.01216, 0.01282, 0.01307, 0.01315", \
+            "0.01167, 0.0117, 0.01217, 0.01274, 0.01313, 0.01329", \
+            "0.01834, 0.01721, 0.01678, 0.01704, 0.01746, 0.01775", \
+            "0.02991, 0.02757, 0.02581, 0.0255, 0.02575, 0.02601" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02108, 0.02178, 0.02265, 0.02301, 0.0233, 0.02327", \
-            "0.02072, 0.0212, 0.02207, 0.02261, 0.02283, 0.02291", \
-            "0.02124, 0.02129, 0.02187, 0.02254, 0.02291, 0.02309", \
-            "0.02763, 0.02644, 0.02597, 0.02631, 0.02679, 0.02709", \
-            "0.03922, 0.03696, 0.03502, 0.03464, 0.03494, 0.03534" \
+            "0.0207, 0.0212, 0.02207, 0.02261, 0.02283, 0.02291", \
+            "0.02123, 0.02129, 0.02187, 0.02254, 0.02291, 0.02309", \
+            "0.0276, 0.02644, 0.02597, 0.02631, 0.02679, 0.02709", \
+            "0.03919, 0.03694, 0.03502, 0.03464, 0.03494, 0.03534" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
             "0.01151, 0.01207, 0.0129, 0.01336, 0.01345, 0.01351", \
             "0.01113, 0.01169, 0.0125, 0.01312, 0.01325, 0.0133", \
             "0.011, 0.01156, 0.01233, 0.01278, 0.01295, 0.01301", \
-            "0.01182, 0.01233, 0.01312, 0.01337, 0.01358, 0.0136", \
-            "0.01346, 0.01394, 0.01469, 0.01533, 0.01551, 0.01557" \
+            "0.01182, 0.01234, 0.01312, 0.01337, 0.01358, 0.0136", \
+            "0.01347, 0.01395, 0.0147, 0.01533, 0.01551, 0.01557" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
             "0.02941, 0.03009, 0.03094, 0.03134, 0.03153, 0.03137", \
             "0.02907, 0.02975, 0.03063, 0.03107, 0.03119, 0.03123", \
             "0.02898, 0.02966, 0.03053, 0.03098, 0.03113, 0.03103", \
-            "0.02975, 0.03038, 0.03124, 0.03163, 0.03178, 0.03186", \
-            "0.03135, 0.03194, 0.0328, 0.03328, 0.03347, 0.03351" \
+            "0.02973, 0.03037, 0.03124, 0.03163, 0.03178, 0.03186", \
+            "0.03132, 0.03192, 0.03279, 0.03328, 0.03347, 0.03351" \
           );
         }
       }
@@ -424,9 +424,9 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           values ( \
             "0.01871, 0.01929, 0.02012, 0.02047, 0.02084, 0.02087", \
             "0.01818, 0.01872, 0.01953, 0.01987, 0.02003, 0.02008", \
-            "0.01798, 0.01838, 0.01911, 0.01981, 0.02006, 0.01995", \
-            "0.02084, 0.02088, 0.0213, 0.0219, 0.02228, 0.02248", \
-            "0.02679, 0.02647, 0.0266, 0.02705, 0.02749, 0.02773" \
+            "0.01797, 0.01838, 0.01911, 0.01981, 0.02006, 0.01995", \
+            "0.02083, 0.02087, 0.0213, 0.0219, 0.02228, 0.02248", \
+            "0.02677, 0.02646, 0.0266, 0.02705, 0.02749, 0.02773" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -436,8 +436,8 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
             "0.01997, 0.0207, 0.02159, 0.02204, 0.02223, 0.02227", \
             "0.01937, 0.02002, 0.02091, 0.02132, 0.02147, 0.02152", \
             "0.01917, 0.01966, 0.0205, 0.02101, 0.02122, 0.0213", \
-            "0.0221, 0.02213, 0.02268, 0.02334, 0.02372, 0.02389", \
-            "0.02784, 0.02747, 0.02767, 0.02824, 0.02868, 0.0289" \
+            "0.0221, 0.02214, 0.02268, 0.02334, 0.02372, 0.02389", \
+            "0.02785, 0.02748, 0.02767, 0.02824, 0.02868, 0.0289" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
             "0.01511, 0.01568, 0.01651, 0.01692, 0.01715, 0.01719", \
             "0.01466, 0.01521, 0.01602, 0.01649, 0.01664, 0.01669", \
             "0.01449, 0.01497, 0.01572, 0.0163, 0.0165, 0.01648", \
-            "0.01633, 0.0166, 0.01721, 0.01763, 0.01793, 0.01804", \
-            "0.02013, 0.02021, 0.02065, 0.02119, 0.0215, 0.02165" \
+            "0.01632, 0.0166, 0.01721, 0.01763, 0.01793, 0.01804", \
+            "0.02012, 0.0202, 0.02065, 0.02119, 0.0215, 0.02165" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -462,7 +462,7 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
             "0.02422, 0.02489, 0.02577, 0.02619, 0.02633, 0.02638", \
             "0.02408, 0.02466, 0.02552, 0.026, 0.02618, 0.02617", \
             "0.02592, 0.02626, 0.02696, 0.02748, 0.02775, 0.02787", \
-            "0.0296, 0.02971, 0.03023, 0.03076, 0.03107, 0.03121" \
+            "0.02959, 0.0297, 0.03023, 0.03076, 0.03107, 0.03121" \
           );
         }
       }

@@ -346,10 +346,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01171, 0.01232, 0.0134, 0.01412, 0.01452, 0.01514", \
-            "0.01162, 0.01188, 0.0127, 0.01352, 0.01394, 0.01409", \
-            "0.01448, 0.01398, 0.01417, 0.01482, 0.01536, 0.01566", \
-            "0.03444, 0.03147, 0.02936, 0.029, 0.02939, 0.02971", \
-            "0.06466, 0.06013, 0.05471, 0.05245, 0.05191, 0.05202" \
+            "0.01162, 0.0119, 0.0127, 0.01352, 0.01394, 0.01409", \
+            "0.01448, 0.01401, 0.01417, 0.01482, 0.01536, 0.01566", \
+            "0.03444, 0.03153, 0.02936, 0.02904, 0.02939, 0.02971", \
+            "0.06478, 0.06021, 0.05475, 0.05261, 0.05191, 0.05202" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02922, 0.03002, 0.03118, 0.03169, 0.0321, 0.03208", \
-            "0.02911, 0.02949, 0.03052, 0.03135, 0.03157, 0.03171", \
-            "0.03186, 0.0313, 0.03165, 0.03244, 0.03302, 0.0333", \
-            "0.05186, 0.0488, 0.04643, 0.04625, 0.0467, 0.04721", \
-            "0.08277, 0.07831, 0.07255, 0.07016, 0.06975, 0.06995" \
+            "0.02911, 0.02946, 0.03052, 0.03135, 0.03157, 0.03171", \
+            "0.03186, 0.03125, 0.03165, 0.03244, 0.03302, 0.0333", \
+            "0.05186, 0.04868, 0.04643, 0.04618, 0.0467, 0.04721", \
+            "0.08251, 0.07813, 0.07248, 0.06982, 0.06975, 0.06995" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01442, 0.01503, 0.0161, 0.01681, 0.01724, 0.01708", \
-            "0.01437, 0.01463, 0.01544, 0.01627, 0.01664, 0.01678", \
-            "0.01725, 0.01674, 0.01692, 0.01758, 0.01812, 0.01841", \
-            "0.0375, 0.03451, 0.03234, 0.03199, 0.03233, 0.03268", \
-            "0.06815, 0.06361, 0.05813, 0.05576, 0.05518, 0.05526" \
+            "0.01437, 0.01464, 0.01544, 0.01627, 0.01664, 0.01678", \
+            "0.01728, 0.01675, 0.01692, 0.01758, 0.01812, 0.01841", \
+            "0.03755, 0.03454, 0.03234, 0.03199, 0.03233, 0.03268", \
+            "0.06822, 0.06366, 0.05813, 0.05585, 0.05532, 0.05526" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02649, 0.02731, 0.02847, 0.02898, 0.02939, 0.02991", \
-            "0.02633, 0.02672, 0.02775, 0.02859, 0.02884, 0.02898", \
-            "0.02911, 0.02854, 0.02888, 0.02968, 0.03025, 0.03053", \
-            "0.04939, 0.04631, 0.0439, 0.04364, 0.04416, 0.04465", \
-            "0.08072, 0.07626, 0.07037, 0.06794, 0.06751, 0.06772" \
+            "0.02633, 0.0267, 0.02775, 0.02859, 0.02884, 0.02898", \
+            "0.02904, 0.02851, 0.02888, 0.02968, 0.03025, 0.03053", \
+            "0.04927, 0.04623, 0.0439, 0.04364, 0.04416, 0.04465", \
+            "0.08057, 0.07615, 0.07037, 0.06774, 0.06715, 0.06772" \
           );
         }
       }
@@ -399,8 +399,8 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
             "0.01435, 0.01503, 0.01611, 0.01679, 0.01658, 0.01644", \
             "0.01391, 0.01459, 0.01566, 0.0163, 0.01739, 0.01748", \
             "0.01404, 0.0147, 0.01577, 0.01659, 0.01758, 0.01767", \
-            "0.01675, 0.01735, 0.01836, 0.019, 0.02006, 0.02016", \
-            "0.02094, 0.02148, 0.02246, 0.02321, 0.02336, 0.02348" \
+            "0.01676, 0.01736, 0.01836, 0.019, 0.02006, 0.02016", \
+            "0.02096, 0.0215, 0.02246, 0.02321, 0.02336, 0.02348" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -410,8 +410,8 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
             "0.03711, 0.03797, 0.03911, 0.03965, 0.0397, 0.03916", \
             "0.03676, 0.03762, 0.03877, 0.03954, 0.04014, 0.04028", \
             "0.03697, 0.0378, 0.03895, 0.0394, 0.03969, 0.03977", \
-            "0.03975, 0.04052, 0.04164, 0.04235, 0.04226, 0.04269", \
-            "0.0441, 0.0448, 0.04592, 0.04647, 0.04664, 0.04675" \
+            "0.03972, 0.04049, 0.04164, 0.04235, 0.04226, 0.04269", \
+            "0.04404, 0.04475, 0.04589, 0.04647, 0.04664, 0.04675" \
           );
         }
       }
@@ -424,9 +424,9 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           values ( \
             "0.02342, 0.02412, 0.02521, 0.02575, 0.02614, 0.02664", \
             "0.02281, 0.02341, 0.02445, 0.02484, 0.02574, 0.0257", \
-            "0.02352, 0.02384, 0.02467, 0.02535, 0.0264, 0.02654", \
-            "0.03347, 0.03305, 0.03323, 0.03386, 0.03441, 0.03464", \
-            "0.04934, 0.04817, 0.04779, 0.04814, 0.04868, 0.04903" \
+            "0.02349, 0.02382, 0.02467, 0.02535, 0.0264, 0.02654", \
+            "0.03347, 0.03302, 0.03323, 0.03386, 0.03441, 0.03464", \
+            "0.04928, 0.04811, 0.04776, 0.04808, 0.04868, 0.04903" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           values ( \
             "0.02496, 0.02585, 0.02703, 0.02764, 0.0278, 0.0278", \
             "0.02424, 0.025, 0.02616, 0.02693, 0.02722, 0.02728", \
-            "0.02499, 0.02542, 0.02645, 0.02739, 0.02804, 0.02818", \
-            "0.03474, 0.03428, 0.03465, 0.03542, 0.03601, 0.03626", \
-            "0.04999, 0.04871, 0.04843, 0.04899, 0.04958, 0.0499" \
+            "0.025, 0.02542, 0.02645, 0.02739, 0.02804, 0.02818", \
+            "0.03474, 0.0343, 0.03465, 0.03542, 0.03601, 0.03626", \
+            "0.05001, 0.04873, 0.04844, 0.04901, 0.04958, 0.0499" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           values ( \
             "0.01888, 0.01957, 0.02066, 0.02127, 0.02136, 0.02154", \
             "0.01836, 0.019, 0.02006, 0.02057, 0.02157, 0.02159", \
-            "0.01878, 0.01927, 0.02022, 0.02097, 0.02199, 0.02211", \
-            "0.02511, 0.0252, 0.0258, 0.02643, 0.02724, 0.0274", \
-            "0.03514, 0.03482, 0.03513, 0.03568, 0.03602, 0.03625" \
+            "0.01877, 0.01926, 0.02022, 0.02097, 0.02199, 0.02211", \
+            "0.02512, 0.02519, 0.0258, 0.02643, 0.02724, 0.0274", \
+            "0.03512, 0.03481, 0.03511, 0.03565, 0.03602, 0.03625" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -461,8 +461,8 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
             "0.03104, 0.03191, 0.03307, 0.03364, 0.03375, 0.03348", \
             "0.0305, 0.03131, 0.03246, 0.03324, 0.03368, 0.03378", \
             "0.03098, 0.03161, 0.0327, 0.0334, 0.03386, 0.03397", \
-            "0.03724, 0.0374, 0.03814, 0.03889, 0.03913, 0.03947", \
-            "0.04705, 0.04676, 0.04717, 0.04773, 0.04811, 0.04832" \
+            "0.03723, 0.03739, 0.03814, 0.03889, 0.03913, 0.03947", \
+            "0.04703, 0.04674, 0.04716, 0.04774, 0.04811, 0.04832" \
           );
         }
       }

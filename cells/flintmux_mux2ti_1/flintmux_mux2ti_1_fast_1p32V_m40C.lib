@@ -346,10 +346,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0081, 0.008236, 0.008553, 0.008829, 0.0089, 0.008852", \
-            "0.007987, 0.008025, 0.008267, 0.008565, 0.008878, 0.008931", \
-            "0.009527, 0.009362, 0.009356, 0.009532, 0.009694, 0.009782", \
-            "0.02156, 0.02081, 0.02011, 0.01984, 0.01986, 0.01993", \
-            "0.03977, 0.03857, 0.03702, 0.03614, 0.03578, 0.03569" \
+            "0.007979, 0.008025, 0.008267, 0.008565, 0.008878, 0.008931", \
+            "0.009522, 0.009362, 0.009351, 0.009532, 0.009694, 0.009782", \
+            "0.02156, 0.02081, 0.02012, 0.01984, 0.01986, 0.01993", \
+            "0.03978, 0.03857, 0.03704, 0.03615, 0.03578, 0.03569" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0144, 0.01461, 0.01493, 0.0152, 0.01527, 0.01523", \
-            "0.01438, 0.0144, 0.0147, 0.01503, 0.01521, 0.01528", \
-            "0.01604, 0.01583, 0.01589, 0.01611, 0.01635, 0.01647", \
-            "0.02841, 0.02759, 0.02684, 0.02666, 0.02676, 0.02689", \
-            "0.04719, 0.04594, 0.04422, 0.04344, 0.04321, 0.0432" \
+            "0.01434, 0.0144, 0.0147, 0.01503, 0.01521, 0.01528", \
+            "0.01601, 0.01583, 0.01585, 0.01611, 0.01635, 0.01647", \
+            "0.02836, 0.02755, 0.02677, 0.02666, 0.02676, 0.02689", \
+            "0.04713, 0.04589, 0.04412, 0.04338, 0.04313, 0.0432" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.005739, 0.005878, 0.006202, 0.00644, 0.006557, 0.00643", \
-            "0.005581, 0.005617, 0.005854, 0.006135, 0.006513, 0.006568", \
-            "0.007296, 0.007112, 0.007091, 0.007259, 0.007473, 0.007561", \
+            "0.005574, 0.005617, 0.005854, 0.006135, 0.006513, 0.006568", \
+            "0.007291, 0.007112, 0.007086, 0.007259, 0.007473, 0.007561", \
             "0.02082, 0.02001, 0.01921, 0.01888, 0.01888, 0.01895", \
-            "0.04118, 0.03994, 0.03819, 0.03713, 0.03668, 0.03656" \
+            "0.04119, 0.03994, 0.0382, 0.03713, 0.03668, 0.03656" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01677, 0.01699, 0.0173, 0.0176, 0.01769, 0.01756", \
-            "0.0167, 0.01671, 0.01702, 0.01735, 0.01762, 0.0177", \
-            "0.01849, 0.01825, 0.01831, 0.01852, 0.01878, 0.01892", \
-            "0.03236, 0.03149, 0.03062, 0.03038, 0.03048, 0.03063", \
-            "0.05341, 0.05213, 0.05019, 0.0492, 0.04888, 0.04885" \
+            "0.01665, 0.01671, 0.01702, 0.01735, 0.01762, 0.0177", \
+            "0.01845, 0.01825, 0.01825, 0.01852, 0.01878, 0.01892", \
+            "0.0323, 0.03144, 0.03054, 0.03038, 0.03048, 0.03063", \
+            "0.05334, 0.05207, 0.05008, 0.04913, 0.04879, 0.04885" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.004644, 0.004851, 0.005242, 0.005573, 0.005414, 0.005283", \
-            "0.004943, 0.00491, 0.00511, 0.005472, 0.005665, 0.005717", \
+            "0.004938, 0.00491, 0.00511, 0.005472, 0.005665, 0.005717", \
             "0.01322, 0.01277, 0.01254, 0.01262, 0.01283, 0.01292", \
-            "0.05691, 0.05543, 0.05334, 0.05225, 0.05184, 0.05172", \
-            "0.1169, 0.1149, 0.1111, 0.1081, 0.1064, 0.1056" \
+            "0.05691, 0.05543, 0.05335, 0.05225, 0.05184, 0.05172", \
+            "0.1169, 0.115, 0.1111, 0.1081, 0.1064, 0.1056" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -409,9 +409,9 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           values ( \
             "0.01942, 0.01963, 0.02004, 0.02021, 0.02013, 0.0195", \
             "0.0198, 0.01979, 0.02004, 0.02037, 0.02055, 0.02059", \
-            "0.02777, 0.02729, 0.0271, 0.02726, 0.02745, 0.02755", \
-            "0.07102, 0.06959, 0.06753, 0.06653, 0.06627, 0.06627", \
-            "0.1309, 0.129, 0.1252, 0.1223, 0.1208, 0.1203" \
+            "0.02776, 0.02729, 0.02708, 0.02726, 0.02745, 0.02755", \
+            "0.071, 0.06959, 0.06745, 0.06653, 0.06627, 0.06627", \
+            "0.1307, 0.1289, 0.1251, 0.1223, 0.1207, 0.1203" \
           );
         }
       }
@@ -425,8 +425,8 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
             "0.02077, 0.02089, 0.02113, 0.02134, 0.02147, 0.02155", \
             "0.02086, 0.02098, 0.02126, 0.02156, 0.02176, 0.02183", \
             "0.02334, 0.02343, 0.02369, 0.02393, 0.02379, 0.02387", \
-            "0.03329, 0.03329, 0.03346, 0.03366, 0.03372, 0.0338", \
-            "0.04502, 0.04499, 0.04515, 0.04533, 0.04508, 0.04513" \
+            "0.03327, 0.03328, 0.03343, 0.03366, 0.03372, 0.0338", \
+            "0.04499, 0.04491, 0.04509, 0.04531, 0.04508, 0.04513" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -435,9 +435,9 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           values ( \
             "0.01239, 0.01258, 0.01288, 0.0132, 0.01336, 0.01359", \
             "0.01196, 0.01211, 0.01246, 0.0128, 0.01314, 0.0132", \
-            "0.01375, 0.01384, 0.01416, 0.01444, 0.01482, 0.01487", \
-            "0.02306, 0.02306, 0.02323, 0.02347, 0.02372, 0.02379", \
-            "0.03512, 0.03506, 0.03519, 0.03537, 0.0355, 0.03557" \
+            "0.01373, 0.01384, 0.01416, 0.01444, 0.01482, 0.01487", \
+            "0.02305, 0.02305, 0.02323, 0.02347, 0.02372, 0.02379", \
+            "0.03512, 0.03506, 0.03518, 0.03536, 0.0355, 0.03557" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
             "0.01271, 0.01287, 0.01319, 0.01346, 0.01344, 0.01342", \
             "0.0129, 0.01294, 0.01318, 0.01351, 0.01371, 0.01377", \
             "0.01828, 0.0181, 0.01812, 0.01828, 0.01831, 0.0184", \
-            "0.0451, 0.04436, 0.0434, 0.04296, 0.04278, 0.04276", \
-            "0.08094, 0.07996, 0.07813, 0.0767, 0.07574, 0.07539" \
+            "0.04509, 0.04436, 0.04339, 0.04296, 0.04278, 0.04276", \
+            "0.08095, 0.07995, 0.07811, 0.07669, 0.07575, 0.07539" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -460,9 +460,9 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           values ( \
             "0.01591, 0.01611, 0.01646, 0.01671, 0.01674, 0.01655", \
             "0.01588, 0.01595, 0.01625, 0.01659, 0.01685, 0.0169", \
-            "0.02076, 0.02057, 0.02063, 0.02085, 0.02113, 0.02121", \
-            "0.04704, 0.04632, 0.04538, 0.045, 0.045, 0.04503", \
-            "0.083, 0.08204, 0.08021, 0.07882, 0.07816, 0.07791" \
+            "0.02074, 0.02057, 0.02062, 0.02085, 0.02113, 0.02121", \
+            "0.04703, 0.04632, 0.04534, 0.045, 0.045, 0.04503", \
+            "0.08289, 0.08196, 0.08016, 0.07881, 0.07812, 0.07791" \
           );
         }
       }

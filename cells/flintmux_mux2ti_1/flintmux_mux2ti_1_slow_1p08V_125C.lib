@@ -346,10 +346,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.005325, 0.005471, 0.005708, 0.005848, 0.005871, 0.005895", \
-            "0.005197, 0.005296, 0.005513, 0.005721, 0.005784, 0.00581", \
-            "0.005117, 0.005183, 0.005337, 0.005521, 0.00562, 0.005663", \
+            "0.005186, 0.005296, 0.005513, 0.005721, 0.005784, 0.00581", \
+            "0.005117, 0.005174, 0.005337, 0.005521, 0.00562, 0.005663", \
             "0.005856, 0.005814, 0.005847, 0.005965, 0.006091, 0.006168", \
-            "0.007692, 0.007527, 0.007449, 0.007495, 0.007595, 0.007682" \
+            "0.007685, 0.007527, 0.007444, 0.007493, 0.007595, 0.007682" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.009101, 0.009312, 0.009495, 0.009711, 0.009586, 0.00969", \
-            "0.009033, 0.009124, 0.009385, 0.009585, 0.00967, 0.009737", \
-            "0.008989, 0.00907, 0.009249, 0.009456, 0.009581, 0.009649", \
+            "0.008992, 0.009124, 0.009385, 0.009585, 0.00967, 0.009737", \
+            "0.008989, 0.009035, 0.009249, 0.009456, 0.009581, 0.009649", \
             "0.009744, 0.009696, 0.009732, 0.009876, 0.01003, 0.01012", \
-            "0.01164, 0.01143, 0.01135, 0.01142, 0.01154, 0.01164" \
+            "0.01161, 0.01143, 0.01132, 0.01138, 0.01154, 0.01164" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.003937, 0.00409, 0.004335, 0.004448, 0.00451, 0.004531", \
-            "0.003786, 0.003887, 0.004109, 0.004312, 0.004373, 0.004396", \
-            "0.003681, 0.003745, 0.003899, 0.004084, 0.004183, 0.004226", \
-            "0.004518, 0.004464, 0.004494, 0.0046, 0.004727, 0.004805", \
-            "0.006633, 0.00644, 0.006338, 0.006378, 0.006479, 0.006569" \
+            "0.003776, 0.003887, 0.004109, 0.004312, 0.004373, 0.004396", \
+            "0.003681, 0.003736, 0.003899, 0.004084, 0.004183, 0.004226", \
+            "0.004518, 0.004464, 0.004486, 0.0046, 0.004727, 0.004805", \
+            "0.006626, 0.00644, 0.006332, 0.006375, 0.006479, 0.006569" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01052, 0.01075, 0.01093, 0.01112, 0.01112, 0.01127", \
-            "0.01043, 0.01051, 0.01078, 0.011, 0.0111, 0.01116", \
-            "0.01037, 0.01045, 0.01062, 0.01084, 0.01098, 0.01106", \
-            "0.01121, 0.01116, 0.01122, 0.01132, 0.01149, 0.01159", \
-            "0.01341, 0.01317, 0.01307, 0.01312, 0.01324, 0.01336" \
+            "0.01038, 0.01051, 0.01078, 0.011, 0.0111, 0.01116", \
+            "0.01037, 0.0104, 0.01062, 0.01084, 0.01098, 0.01106", \
+            "0.01121, 0.01116, 0.01118, 0.01132, 0.01149, 0.01159", \
+            "0.01337, 0.01317, 0.01302, 0.01307, 0.01324, 0.01336" \
           );
         }
       }
@@ -396,9 +396,9 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.003759, 0.003964, 0.004242, 0.004352, 0.004278, 0.004288", \
+            "0.003746, 0.003964, 0.004242, 0.004352, 0.004278, 0.004288", \
             "0.003115, 0.003239, 0.003479, 0.003722, 0.003784, 0.003807", \
-            "0.003251, 0.003286, 0.003426, 0.003613, 0.003725, 0.003773", \
+            "0.003251, 0.00328, 0.003426, 0.003613, 0.003725, 0.003773", \
             "0.008021, 0.007825, 0.007764, 0.007856, 0.007987, 0.008076", \
             "0.01647, 0.01597, 0.01558, 0.01553, 0.01561, 0.0157" \
           );
@@ -407,11 +407,11 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01279, 0.01297, 0.01324, 0.01328, 0.01327, 0.01325", \
+            "0.01276, 0.01297, 0.01324, 0.01328, 0.01327, 0.01325", \
             "0.01224, 0.01238, 0.01262, 0.01278, 0.01283, 0.01285", \
             "0.01234, 0.01238, 0.01255, 0.01273, 0.01283, 0.01287", \
             "0.01687, 0.01667, 0.01661, 0.01672, 0.01686, 0.01694", \
-            "0.02533, 0.02486, 0.02446, 0.02441, 0.02452, 0.02461" \
+            "0.02533, 0.02485, 0.02446, 0.02441, 0.02452, 0.02461" \
           );
         }
       }
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.008302, 0.00851, 0.008728, 0.00888, 0.009006, 0.009052", \
-            "0.007885, 0.007994, 0.008245, 0.008413, 0.00849, 0.008533", \
-            "0.007643, 0.007773, 0.007981, 0.008166, 0.008242, 0.008283", \
-            "0.008534, 0.008627, 0.00881, 0.008987, 0.009083, 0.009131", \
-            "0.01034, 0.01041, 0.01056, 0.01072, 0.01084, 0.01089" \
+            "0.007852, 0.007994, 0.008245, 0.008413, 0.00849, 0.008533", \
+            "0.007617, 0.007747, 0.007981, 0.008166, 0.008242, 0.008283", \
+            "0.008534, 0.008611, 0.00881, 0.008987, 0.009083, 0.009131", \
+            "0.01033, 0.01039, 0.01054, 0.01072, 0.01084, 0.01089" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008582, 0.008747, 0.008949, 0.009041, 0.009099, 0.009103", \
-            "0.00816, 0.008276, 0.008485, 0.008635, 0.008697, 0.008728", \
-            "0.008229, 0.008299, 0.008461, 0.008613, 0.008696, 0.008751", \
+            "0.008575, 0.008747, 0.008949, 0.009041, 0.009099, 0.009103", \
+            "0.008159, 0.008276, 0.008485, 0.008635, 0.008697, 0.008728", \
+            "0.008231, 0.008297, 0.008461, 0.008613, 0.008696, 0.008751", \
             "0.01119, 0.01114, 0.01119, 0.0113, 0.0114, 0.01146", \
-            "0.01636, 0.01614, 0.01602, 0.01607, 0.01615, 0.0162" \
+            "0.01636, 0.01614, 0.01601, 0.01607, 0.01615, 0.0162" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01055, 0.01074, 0.01098, 0.01108, 0.01114, 0.01115", \
-            "0.01006, 0.01019, 0.01043, 0.0106, 0.01066, 0.01069", \
-            "0.009994, 0.01008, 0.01027, 0.01045, 0.01053, 0.01058", \
-            "0.0127, 0.01265, 0.01271, 0.01285, 0.01297, 0.01304", \
-            "0.01784, 0.01763, 0.01751, 0.01757, 0.01768, 0.01775" \
+            "0.01053, 0.01074, 0.01098, 0.01108, 0.01114, 0.01115", \
+            "0.01005, 0.01019, 0.01043, 0.0106, 0.01066, 0.01069", \
+            "0.009981, 0.01006, 0.01027, 0.01045, 0.01053, 0.01058", \
+            "0.0127, 0.01264, 0.01271, 0.01285, 0.01297, 0.01304", \
+            "0.01783, 0.01762, 0.0175, 0.01757, 0.01768, 0.01775" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006583, 0.006738, 0.007017, 0.007274, 0.007228, 0.007292", \
-            "0.006398, 0.006501, 0.006751, 0.006982, 0.007085, 0.007125", \
-            "0.006512, 0.006536, 0.006681, 0.006902, 0.007054, 0.007121", \
-            "0.009488, 0.009272, 0.009172, 0.009244, 0.009382, 0.009489", \
-            "0.01506, 0.01458, 0.01419, 0.0141, 0.01416, 0.01425" \
+            "0.006573, 0.006738, 0.007017, 0.007274, 0.007228, 0.007292", \
+            "0.006389, 0.006501, 0.006751, 0.006982, 0.007085, 0.007125", \
+            "0.006512, 0.006532, 0.006681, 0.006902, 0.007054, 0.007121", \
+            "0.009483, 0.009272, 0.009169, 0.009242, 0.009382, 0.009489", \
+            "0.01506, 0.01457, 0.01419, 0.0141, 0.01416, 0.01425" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01151, 0.01172, 0.01197, 0.01224, 0.01216, 0.01223", \
-            "0.01138, 0.01148, 0.01179, 0.01202, 0.01222, 0.01226", \
-            "0.01153, 0.01157, 0.01175, 0.01201, 0.01216, 0.01226", \
-            "0.01466, 0.0144, 0.01432, 0.01444, 0.01461, 0.01473", \
-            "0.02046, 0.01994, 0.01951, 0.01944, 0.01956, 0.0197" \
+            "0.01146, 0.01172, 0.01197, 0.01224, 0.01216, 0.01223", \
+            "0.01134, 0.01148, 0.01179, 0.01202, 0.01222, 0.01226", \
+            "0.01153, 0.01153, 0.01175, 0.01201, 0.01216, 0.01226", \
+            "0.01463, 0.0144, 0.01428, 0.0144, 0.01461, 0.01473", \
+            "0.02043, 0.01991, 0.01951, 0.01944, 0.01956, 0.0197" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004756, 0.004913, 0.005199, 0.005418, 0.005415, 0.005405", \
-            "0.004532, 0.004635, 0.004883, 0.005117, 0.005217, 0.005256", \
+            "0.004747, 0.004913, 0.005199, 0.005418, 0.005415, 0.005405", \
+            "0.004524, 0.004635, 0.004883, 0.005117, 0.005217, 0.005256", \
             "0.004644, 0.004661, 0.004799, 0.005017, 0.005168, 0.005235", \
-            "0.008049, 0.007806, 0.007675, 0.00774, 0.007879, 0.007988", \
-            "0.01444, 0.0139, 0.01344, 0.01331, 0.01337, 0.01347" \
+            "0.008043, 0.0078, 0.007671, 0.007737, 0.007879, 0.007988", \
+            "0.01444, 0.01389, 0.01344, 0.01331, 0.01337, 0.01347" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01337, 0.01359, 0.01383, 0.01409, 0.01412, 0.01419", \
-            "0.01319, 0.01328, 0.0136, 0.01384, 0.01407, 0.01414", \
+            "0.0133, 0.01359, 0.01383, 0.01409, 0.01412, 0.01419", \
+            "0.01314, 0.01328, 0.0136, 0.01384, 0.01407, 0.01414", \
             "0.01334, 0.01337, 0.01354, 0.01381, 0.01399, 0.01409", \
-            "0.01689, 0.01662, 0.01648, 0.0166, 0.01677, 0.01691", \
-            "0.02357, 0.02299, 0.02246, 0.02235, 0.02246, 0.02263" \
+            "0.01685, 0.01658, 0.01644, 0.01655, 0.01677, 0.01691", \
+            "0.02352, 0.02295, 0.0224, 0.02235, 0.02246, 0.02263" \
           );
         }
       }
@@ -397,9 +397,9 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.004188, 0.004415, 0.004751, 0.005068, 0.004729, 0.004626", \
-            "0.003548, 0.003644, 0.003913, 0.004177, 0.004451, 0.004488", \
+            "0.003541, 0.003644, 0.003913, 0.004177, 0.004451, 0.004488", \
             "0.005209, 0.005145, 0.005225, 0.005431, 0.005651, 0.005731", \
-            "0.01953, 0.01889, 0.01843, 0.01839, 0.0185, 0.01861", \
+            "0.01953, 0.01889, 0.01844, 0.0184, 0.0185, 0.01861", \
             "0.04115, 0.04003, 0.03861, 0.03802, 0.03788, 0.0379" \
           );
         }
@@ -410,8 +410,8 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
             "0.01583, 0.01605, 0.01639, 0.01651, 0.01645, 0.01614", \
             "0.01532, 0.01545, 0.01574, 0.016, 0.01621, 0.01623", \
             "0.01688, 0.0168, 0.01691, 0.01714, 0.01733, 0.0174", \
-            "0.03116, 0.03054, 0.03005, 0.03004, 0.0302, 0.03032", \
-            "0.05304, 0.05198, 0.05058, 0.04997, 0.04987, 0.04996" \
+            "0.03116, 0.03054, 0.03004, 0.03001, 0.0302, 0.03032", \
+            "0.05304, 0.05198, 0.05055, 0.04997, 0.04987, 0.04996" \
           );
         }
       }
@@ -426,7 +426,7 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
             "0.01655, 0.01668, 0.01692, 0.01712, 0.01713, 0.01717", \
             "0.01702, 0.01714, 0.01737, 0.01758, 0.01765, 0.0177", \
             "0.02062, 0.02069, 0.02088, 0.0211, 0.02131, 0.02121", \
-            "0.02513, 0.02518, 0.02533, 0.02552, 0.02555, 0.02559" \
+            "0.02513, 0.02517, 0.02531, 0.02552, 0.02555, 0.02559" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01023, 0.01043, 0.01069, 0.01101, 0.01104, 0.01108", \
-            "0.00965, 0.009786, 0.0101, 0.01033, 0.01058, 0.01062", \
-            "0.009718, 0.009842, 0.01013, 0.01034, 0.01047, 0.01051", \
-            "0.01273, 0.01282, 0.01303, 0.01324, 0.01337, 0.01342", \
-            "0.01712, 0.01716, 0.01734, 0.01754, 0.0177, 0.01777" \
+            "0.009621, 0.009786, 0.0101, 0.01033, 0.01058, 0.01062", \
+            "0.009695, 0.009842, 0.01013, 0.01034, 0.01047, 0.01051", \
+            "0.01271, 0.0128, 0.01302, 0.01324, 0.01337, 0.01342", \
+            "0.01711, 0.01714, 0.01731, 0.01753, 0.0177, 0.01777" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           values ( \
             "0.01047, 0.01065, 0.01092, 0.01114, 0.01102, 0.01097", \
             "0.01005, 0.01016, 0.01042, 0.01065, 0.01079, 0.01083", \
-            "0.01111, 0.01114, 0.0113, 0.01151, 0.01165, 0.01171", \
+            "0.01112, 0.01114, 0.0113, 0.01151, 0.01165, 0.01171", \
             "0.02007, 0.01979, 0.01966, 0.01975, 0.0199, 0.01991", \
-            "0.03314, 0.0326, 0.03197, 0.03177, 0.03171, 0.03175" \
+            "0.03314, 0.0326, 0.03196, 0.03177, 0.03171, 0.03175" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01303, 0.01324, 0.01354, 0.01376, 0.01374, 0.01361", \
-            "0.01249, 0.01262, 0.01292, 0.01317, 0.01339, 0.01343", \
-            "0.0133, 0.01332, 0.01352, 0.01374, 0.0139, 0.01395", \
-            "0.02194, 0.02168, 0.02154, 0.02164, 0.02178, 0.02187", \
-            "0.03508, 0.03457, 0.03396, 0.03376, 0.03379, 0.03386" \
+            "0.01247, 0.01262, 0.01292, 0.01317, 0.01339, 0.01343", \
+            "0.01329, 0.01332, 0.01352, 0.01374, 0.0139, 0.01395", \
+            "0.02194, 0.02167, 0.02153, 0.02162, 0.02178, 0.02187", \
+            "0.03507, 0.03456, 0.03393, 0.03375, 0.03379, 0.03386" \
           );
         }
       }

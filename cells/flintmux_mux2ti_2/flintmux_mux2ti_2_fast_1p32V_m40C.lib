@@ -346,10 +346,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01374, 0.01374, 0.01422, 0.01475, 0.01495, 0.0148", \
-            "0.0138, 0.01361, 0.01391, 0.01443, 0.01469, 0.0148", \
+            "0.01379, 0.01361, 0.01391, 0.01443, 0.01469, 0.0148", \
             "0.01589, 0.01513, 0.01483, 0.01506, 0.01545, 0.01563", \
-            "0.0304, 0.02803, 0.02581, 0.02491, 0.02474, 0.0248", \
-            "0.05188, 0.04855, 0.04407, 0.04169, 0.04064, 0.04032" \
+            "0.0304, 0.02804, 0.02581, 0.02492, 0.02474, 0.0248", \
+            "0.0519, 0.04857, 0.04408, 0.04172, 0.04064, 0.04032" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02002, 0.01991, 0.02037, 0.02092, 0.02103, 0.02149", \
-            "0.02015, 0.01977, 0.02012, 0.02067, 0.02101, 0.02116", \
-            "0.02236, 0.02138, 0.02107, 0.02142, 0.02182, 0.02202", \
-            "0.03705, 0.03451, 0.03203, 0.03128, 0.03128, 0.03144", \
-            "0.05886, 0.05548, 0.05059, 0.0482, 0.04741, 0.04733" \
+            "0.02011, 0.01977, 0.02012, 0.02067, 0.02101, 0.02116", \
+            "0.02236, 0.02132, 0.02107, 0.02142, 0.02182, 0.02202", \
+            "0.03701, 0.03442, 0.03197, 0.0312, 0.03128, 0.03144", \
+            "0.05867, 0.05536, 0.0505, 0.04806, 0.04741, 0.04733" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01138, 0.01139, 0.01189, 0.01238, 0.01263, 0.0125", \
+            "0.01137, 0.01139, 0.01189, 0.01238, 0.01263, 0.0125", \
             "0.0114, 0.01122, 0.01151, 0.01202, 0.01234, 0.01245", \
-            "0.01369, 0.01288, 0.01254, 0.01273, 0.01312, 0.01329", \
-            "0.02986, 0.0274, 0.02492, 0.02388, 0.02365, 0.0237", \
-            "0.05385, 0.0505, 0.0456, 0.04282, 0.04155, 0.04113" \
+            "0.01369, 0.01288, 0.01253, 0.01273, 0.01312, 0.01329", \
+            "0.02986, 0.02741, 0.02492, 0.02389, 0.02365, 0.0237", \
+            "0.05387, 0.05052, 0.04561, 0.04284, 0.04155, 0.04113" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02246, 0.02231, 0.02275, 0.02329, 0.02348, 0.02368", \
-            "0.0225, 0.0221, 0.02244, 0.02301, 0.0234, 0.02356", \
-            "0.02484, 0.02381, 0.02349, 0.02379, 0.0242, 0.0244", \
-            "0.04114, 0.03852, 0.03577, 0.03486, 0.03482, 0.03499", \
-            "0.06556, 0.06217, 0.05687, 0.05401, 0.05299, 0.05285" \
+            "0.02239, 0.02231, 0.02275, 0.02329, 0.02348, 0.02368", \
+            "0.02244, 0.0221, 0.02244, 0.02301, 0.0234, 0.02356", \
+            "0.02484, 0.02381, 0.02344, 0.02379, 0.0242, 0.0244", \
+            "0.04109, 0.03842, 0.0357, 0.03477, 0.03482, 0.03499", \
+            "0.06536, 0.06204, 0.05677, 0.05385, 0.05299, 0.05285" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01039, 0.01045, 0.01106, 0.01166, 0.01155, 0.01162", \
-            "0.01107, 0.01063, 0.01071, 0.01126, 0.01145, 0.01156", \
+            "0.01106, 0.01063, 0.01071, 0.01126, 0.01145, 0.01156", \
             "0.02043, 0.01889, 0.01777, 0.01752, 0.01771, 0.01785", \
-            "0.06986, 0.06627, 0.06092, 0.05787, 0.05643, 0.05589", \
-            "0.1386, 0.1341, 0.1246, 0.1171, 0.1129, 0.1109" \
+            "0.06986, 0.0663, 0.06093, 0.05791, 0.05643, 0.05589", \
+            "0.1387, 0.1341, 0.1246, 0.1171, 0.1129, 0.1109" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02498, 0.02493, 0.02554, 0.02604, 0.0259, 0.02555", \
-            "0.02562, 0.02506, 0.02528, 0.02585, 0.02612, 0.02627", \
-            "0.0346, 0.03289, 0.03179, 0.03176, 0.03206, 0.03224", \
-            "0.08186, 0.07858, 0.07347, 0.07082, 0.06986, 0.06964", \
-            "0.1492, 0.1451, 0.1363, 0.1293, 0.1257, 0.1242" \
+            "0.0256, 0.02506, 0.02528, 0.02585, 0.02612, 0.02627", \
+            "0.0346, 0.03289, 0.03176, 0.03176, 0.03206, 0.03224", \
+            "0.08186, 0.07845, 0.07341, 0.07068, 0.06986, 0.06964", \
+            "0.149, 0.145, 0.1362, 0.129, 0.1257, 0.1242" \
           );
         }
       }
@@ -423,21 +423,21 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02618, 0.02616, 0.02655, 0.02696, 0.02714, 0.02718", \
-            "0.02635, 0.02634, 0.02679, 0.02728, 0.02749, 0.02768", \
+            "0.02636, 0.02634, 0.02679, 0.02728, 0.02749, 0.02768", \
             "0.02899, 0.02895, 0.02933, 0.0298, 0.03002, 0.03012", \
-            "0.03948, 0.03924, 0.03939, 0.03979, 0.03986, 0.03999", \
-            "0.05188, 0.0515, 0.05155, 0.0519, 0.0523, 0.05235" \
+            "0.03943, 0.03919, 0.03937, 0.03979, 0.03986, 0.03999", \
+            "0.0518, 0.05142, 0.0515, 0.05186, 0.0523, 0.05235" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01788, 0.01772, 0.01814, 0.01872, 0.01896, 0.01906", \
-            "0.01757, 0.01737, 0.01788, 0.01845, 0.0189, 0.01901", \
+            "0.01783, 0.01772, 0.01814, 0.01872, 0.01896, 0.01906", \
+            "0.01754, 0.01737, 0.01788, 0.01845, 0.0189, 0.01901", \
             "0.01938, 0.01919, 0.01964, 0.02017, 0.0205, 0.02062", \
-            "0.02923, 0.02881, 0.02897, 0.02941, 0.02985, 0.02999", \
-            "0.0418, 0.04118, 0.04115, 0.04147, 0.04185, 0.04199" \
+            "0.02922, 0.0288, 0.02896, 0.02941, 0.02985, 0.02999", \
+            "0.0418, 0.04118, 0.04115, 0.04146, 0.04185, 0.04199" \
           );
         }
       }
@@ -450,19 +450,19 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
             "0.01828, 0.0183, 0.0188, 0.01931, 0.01934, 0.0194", \
             "0.01871, 0.01849, 0.01875, 0.01927, 0.01947, 0.01962", \
             "0.02471, 0.02392, 0.02355, 0.02366, 0.02386, 0.02399", \
-            "0.05467, 0.05275, 0.05016, 0.04883, 0.04814, 0.04794", \
-            "0.09526, 0.0928, 0.08806, 0.08448, 0.0826, 0.08162" \
+            "0.05464, 0.05275, 0.05015, 0.04885, 0.04814, 0.04794", \
+            "0.09524, 0.09278, 0.08804, 0.08449, 0.08261, 0.08162" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02143, 0.02132, 0.02184, 0.02238, 0.02243, 0.02231", \
-            "0.02159, 0.02122, 0.02158, 0.02215, 0.02251, 0.02264", \
-            "0.02699, 0.02604, 0.02572, 0.02597, 0.02628, 0.02643", \
-            "0.05555, 0.0537, 0.05122, 0.05011, 0.04985, 0.04982", \
-            "0.09549, 0.09315, 0.08872, 0.08537, 0.08379, 0.08312" \
+            "0.02141, 0.02132, 0.02184, 0.02238, 0.02243, 0.02231", \
+            "0.02157, 0.02122, 0.02158, 0.02215, 0.02251, 0.02264", \
+            "0.02699, 0.02604, 0.0257, 0.02597, 0.02628, 0.02643", \
+            "0.05554, 0.05363, 0.05119, 0.05004, 0.04985, 0.04982", \
+            "0.09542, 0.09309, 0.08868, 0.08525, 0.08375, 0.08312" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008537, 0.008722, 0.009139, 0.00946, 0.009574, 0.009626", \
-            "0.008431, 0.008573, 0.00896, 0.009315, 0.009457, 0.009513", \
-            "0.008402, 0.008469, 0.008731, 0.009051, 0.009248, 0.009334", \
-            "0.009384, 0.009138, 0.009111, 0.009299, 0.009527, 0.009672", \
-            "0.01162, 0.01098, 0.01063, 0.01064, 0.0108, 0.01095" \
+            "0.008525, 0.008722, 0.009139, 0.00946, 0.009574, 0.009626", \
+            "0.00842, 0.008573, 0.00896, 0.009315, 0.009457, 0.009513", \
+            "0.008402, 0.008459, 0.008731, 0.009051, 0.009248, 0.009334", \
+            "0.009379, 0.009132, 0.009111, 0.009299, 0.009527, 0.009672", \
+            "0.01162, 0.01098, 0.01063, 0.01063, 0.0108, 0.01095" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01225, 0.01244, 0.0128, 0.01313, 0.01311, 0.01329", \
-            "0.01217, 0.01226, 0.0127, 0.01308, 0.01327, 0.01336", \
-            "0.01218, 0.01223, 0.01252, 0.0129, 0.01313, 0.01323", \
-            "0.01323, 0.01292, 0.01287, 0.0131, 0.01337, 0.01353", \
-            "0.0155, 0.0148, 0.01439, 0.01441, 0.0146, 0.01478" \
+            "0.01219, 0.01244, 0.0128, 0.01313, 0.01311, 0.01329", \
+            "0.01212, 0.01226, 0.0127, 0.01308, 0.01327, 0.01336", \
+            "0.01218, 0.01219, 0.01252, 0.0129, 0.01313, 0.01323", \
+            "0.01319, 0.01289, 0.01287, 0.0131, 0.01337, 0.01353", \
+            "0.0155, 0.01476, 0.01436, 0.01438, 0.0146, 0.01478" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.007146, 0.007337, 0.007771, 0.008075, 0.008234, 0.008284", \
-            "0.007025, 0.007169, 0.007566, 0.007906, 0.008044, 0.008097", \
-            "0.006977, 0.007038, 0.007298, 0.007623, 0.007821, 0.007907", \
-            "0.008073, 0.007788, 0.007731, 0.007905, 0.008132, 0.008278", \
-            "0.01062, 0.009896, 0.009479, 0.009454, 0.009604, 0.009756" \
+            "0.007135, 0.007337, 0.007771, 0.008075, 0.008234, 0.008284", \
+            "0.007015, 0.007169, 0.007566, 0.007906, 0.008044, 0.008097", \
+            "0.006977, 0.007029, 0.007298, 0.007623, 0.007821, 0.007907", \
+            "0.008068, 0.007782, 0.007731, 0.007905, 0.008132, 0.008278", \
+            "0.01062, 0.009892, 0.009472, 0.00945, 0.009604, 0.009756" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01368, 0.01388, 0.01424, 0.01458, 0.0147, 0.01479", \
-            "0.01358, 0.01366, 0.01411, 0.0145, 0.01469, 0.01479", \
-            "0.01357, 0.01361, 0.0139, 0.01429, 0.01453, 0.01465", \
-            "0.01473, 0.01439, 0.0143, 0.01451, 0.01479, 0.01496", \
-            "0.01731, 0.01654, 0.01605, 0.01604, 0.01622, 0.0164" \
+            "0.01361, 0.01388, 0.01424, 0.01458, 0.0147, 0.01479", \
+            "0.01352, 0.01366, 0.01411, 0.0145, 0.01469, 0.01479", \
+            "0.01357, 0.01357, 0.0139, 0.01429, 0.01453, 0.01465", \
+            "0.01468, 0.01434, 0.0143, 0.01451, 0.01479, 0.01496", \
+            "0.01731, 0.01649, 0.01601, 0.01599, 0.01622, 0.0164" \
           );
         }
       }
@@ -397,9 +397,9 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.006977, 0.007252, 0.007783, 0.00801, 0.00799, 0.008023", \
-            "0.006431, 0.006572, 0.006999, 0.007391, 0.007529, 0.007578", \
-            "0.006652, 0.006592, 0.006768, 0.007083, 0.007307, 0.007407", \
-            "0.01202, 0.01127, 0.0108, 0.01077, 0.01094, 0.01109", \
+            "0.00642, 0.006572, 0.006999, 0.007391, 0.007529, 0.007578", \
+            "0.006652, 0.006584, 0.006768, 0.007083, 0.007307, 0.007407", \
+            "0.01202, 0.01126, 0.0108, 0.01077, 0.01094, 0.01109", \
             "0.02147, 0.02, 0.01872, 0.01827, 0.01822, 0.0183" \
           );
         }
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0158, 0.01606, 0.01652, 0.01673, 0.01685, 0.01691", \
-            "0.01532, 0.01547, 0.01592, 0.01625, 0.01639, 0.01645", \
+            "0.01531, 0.01547, 0.01592, 0.01625, 0.01639, 0.01645", \
             "0.01554, 0.01547, 0.0157, 0.01605, 0.01626, 0.01637", \
-            "0.02063, 0.01988, 0.01939, 0.0194, 0.01959, 0.01974", \
-            "0.02986, 0.02855, 0.02726, 0.02679, 0.02678, 0.02689" \
+            "0.02063, 0.01987, 0.01939, 0.0194, 0.01959, 0.01974", \
+            "0.02985, 0.02854, 0.02726, 0.02677, 0.02678, 0.02689" \
           );
         }
       }
@@ -426,7 +426,7 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
             "0.0163, 0.01646, 0.0168, 0.01701, 0.01716, 0.01723", \
             "0.01637, 0.01653, 0.01687, 0.01713, 0.01726, 0.01734", \
             "0.01762, 0.01774, 0.01803, 0.01833, 0.01849, 0.01855", \
-            "0.01958, 0.01965, 0.0199, 0.02019, 0.02036, 0.02045" \
+            "0.01958, 0.01964, 0.01989, 0.02019, 0.02036, 0.02045" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01132, 0.01151, 0.01191, 0.01219, 0.0124, 0.01248", \
-            "0.01095, 0.01107, 0.01151, 0.01184, 0.01199, 0.01206", \
-            "0.01076, 0.01091, 0.0113, 0.01163, 0.01179, 0.01186", \
-            "0.0117, 0.0118, 0.01213, 0.01247, 0.01266, 0.01275", \
-            "0.01359, 0.01361, 0.01389, 0.01421, 0.01442, 0.01452" \
+            "0.01091, 0.01107, 0.01151, 0.01184, 0.01199, 0.01206", \
+            "0.01074, 0.01088, 0.0113, 0.01163, 0.01179, 0.01186", \
+            "0.01168, 0.01178, 0.01213, 0.01247, 0.01266, 0.01275", \
+            "0.01357, 0.0136, 0.01387, 0.01421, 0.01442, 0.01452" \
           );
         }
       }
@@ -451,7 +451,7 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
             "0.01136, 0.01152, 0.0119, 0.0122, 0.01235, 0.0124", \
             "0.01151, 0.01156, 0.01182, 0.01211, 0.01228, 0.01237", \
             "0.01482, 0.0145, 0.01442, 0.01455, 0.01471, 0.01482", \
-            "0.02053, 0.01983, 0.01931, 0.01923, 0.01929, 0.01938" \
+            "0.02053, 0.01982, 0.01931, 0.01923, 0.01929, 0.01938" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01356, 0.01378, 0.01422, 0.01446, 0.01463, 0.01469", \
-            "0.01314, 0.01327, 0.01372, 0.01405, 0.01419, 0.01426", \
-            "0.01315, 0.01319, 0.0135, 0.01384, 0.01402, 0.01411", \
-            "0.01616, 0.01584, 0.01576, 0.01594, 0.01613, 0.01624", \
-            "0.02173, 0.02108, 0.02057, 0.0205, 0.0206, 0.02071" \
+            "0.01311, 0.01327, 0.01372, 0.01405, 0.01419, 0.01426", \
+            "0.01314, 0.01318, 0.0135, 0.01384, 0.01402, 0.01411", \
+            "0.01615, 0.01583, 0.01576, 0.01594, 0.01613, 0.01624", \
+            "0.02171, 0.02107, 0.02056, 0.02049, 0.0206, 0.02071" \
           );
         }
       }

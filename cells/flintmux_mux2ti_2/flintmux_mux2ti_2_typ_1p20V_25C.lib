@@ -347,9 +347,9 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           values ( \
             "0.01077, 0.01096, 0.01146, 0.01188, 0.012, 0.01213", \
             "0.01064, 0.01076, 0.01118, 0.01163, 0.01196, 0.01205", \
-            "0.0109, 0.01082, 0.01102, 0.01141, 0.01174, 0.01188", \
-            "0.0146, 0.01374, 0.01329, 0.0133, 0.01353, 0.01371", \
-            "0.02126, 0.01961, 0.01834, 0.01793, 0.01795, 0.01808" \
+            "0.0109, 0.01081, 0.01102, 0.01141, 0.01174, 0.01188", \
+            "0.0146, 0.01374, 0.01328, 0.0133, 0.01353, 0.01371", \
+            "0.02125, 0.01961, 0.01834, 0.01794, 0.01795, 0.01808" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0156, 0.01577, 0.01625, 0.01674, 0.01677, 0.0169", \
-            "0.01553, 0.01555, 0.01605, 0.01652, 0.01681, 0.01691", \
-            "0.01584, 0.01569, 0.01592, 0.01637, 0.0167, 0.01686", \
-            "0.01971, 0.01872, 0.01822, 0.01827, 0.01858, 0.01878", \
-            "0.02656, 0.02481, 0.02337, 0.02299, 0.0231, 0.02329" \
+            "0.01548, 0.01555, 0.01605, 0.01652, 0.01681, 0.01691", \
+            "0.01584, 0.01565, 0.01592, 0.01637, 0.0167, 0.01686", \
+            "0.01971, 0.01867, 0.01818, 0.01827, 0.01858, 0.01878", \
+            "0.02653, 0.02481, 0.02332, 0.02292, 0.0231, 0.02329" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.008938, 0.009137, 0.009659, 0.01006, 0.0102, 0.0103", \
-            "0.008787, 0.0089, 0.009329, 0.009763, 0.0101, 0.01019", \
-            "0.009055, 0.008954, 0.009137, 0.009529, 0.009833, 0.009972", \
-            "0.01322, 0.01227, 0.01173, 0.01172, 0.01193, 0.01211", \
-            "0.02078, 0.01902, 0.01755, 0.01705, 0.01703, 0.01716" \
+            "0.008778, 0.0089, 0.009329, 0.009763, 0.0101, 0.01019", \
+            "0.009055, 0.008948, 0.009137, 0.009529, 0.009833, 0.009972", \
+            "0.01322, 0.01227, 0.01173, 0.01171, 0.01193, 0.01211", \
+            "0.02077, 0.01902, 0.01755, 0.01705, 0.01703, 0.01716" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01746, 0.01764, 0.0181, 0.01859, 0.01869, 0.01884", \
-            "0.01735, 0.01737, 0.01786, 0.01833, 0.01866, 0.01878", \
-            "0.01767, 0.0175, 0.01771, 0.01818, 0.01851, 0.01867", \
-            "0.02197, 0.0209, 0.02031, 0.02037, 0.02063, 0.02085", \
-            "0.02977, 0.02791, 0.02626, 0.02577, 0.02584, 0.02605" \
+            "0.01729, 0.01737, 0.01786, 0.01833, 0.01866, 0.01878", \
+            "0.01767, 0.01744, 0.01771, 0.01818, 0.01851, 0.01867", \
+            "0.02197, 0.0209, 0.02027, 0.02032, 0.02063, 0.02085", \
+            "0.02972, 0.02791, 0.0262, 0.02568, 0.02584, 0.02605" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.008433, 0.0087, 0.009308, 0.009726, 0.0095, 0.009608", \
-            "0.00793, 0.007973, 0.008384, 0.008856, 0.009365, 0.009456", \
+            "0.007922, 0.007973, 0.008384, 0.008856, 0.009365, 0.009456", \
             "0.009888, 0.009465, 0.009371, 0.009665, 0.009995, 0.01016", \
             "0.02588, 0.02406, 0.02249, 0.02192, 0.02186, 0.02197", \
-            "0.05035, 0.04751, 0.04371, 0.04193, 0.04124, 0.04106" \
+            "0.05037, 0.04751, 0.04371, 0.04193, 0.04124, 0.04106" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01984, 0.02008, 0.02067, 0.02106, 0.02095, 0.02083", \
-            "0.01939, 0.01943, 0.01991, 0.02043, 0.0208, 0.02089", \
+            "0.01938, 0.01943, 0.01991, 0.02043, 0.0208, 0.02089", \
             "0.02126, 0.02077, 0.02075, 0.02112, 0.02145, 0.02161", \
-            "0.03683, 0.03511, 0.03353, 0.03307, 0.03314, 0.03329", \
-            "0.06097, 0.05843, 0.05486, 0.05312, 0.05257, 0.05252" \
+            "0.03683, 0.03511, 0.03352, 0.03305, 0.03314, 0.03329", \
+            "0.06092, 0.05839, 0.05484, 0.05312, 0.05257, 0.05252" \
           );
         }
       }
@@ -424,9 +424,9 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           values ( \
             "0.02075, 0.02093, 0.02132, 0.02171, 0.02183, 0.02193", \
             "0.02061, 0.02078, 0.02122, 0.02152, 0.0217, 0.0218", \
-            "0.02117, 0.02133, 0.02175, 0.02213, 0.02226, 0.02234", \
-            "0.02495, 0.02502, 0.02534, 0.02572, 0.02594, 0.02601", \
-            "0.02969, 0.02966, 0.0299, 0.03024, 0.03055, 0.03067" \
+            "0.02118, 0.02133, 0.02175, 0.02213, 0.02226, 0.02234", \
+            "0.02494, 0.02501, 0.02534, 0.02572, 0.02594, 0.02601", \
+            "0.02968, 0.02966, 0.02988, 0.03024, 0.03055, 0.03067" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01417, 0.01433, 0.0148, 0.01524, 0.01544, 0.01557", \
-            "0.01372, 0.0138, 0.01433, 0.01474, 0.0151, 0.01518", \
-            "0.01383, 0.01392, 0.01442, 0.01485, 0.01505, 0.01514", \
-            "0.01696, 0.01698, 0.01736, 0.01778, 0.01803, 0.01815", \
-            "0.02159, 0.02149, 0.02173, 0.02212, 0.02239, 0.02252" \
+            "0.01369, 0.0138, 0.01433, 0.01474, 0.0151, 0.01518", \
+            "0.0138, 0.01392, 0.01442, 0.01485, 0.01505, 0.01514", \
+            "0.01695, 0.01697, 0.01734, 0.01778, 0.01803, 0.01815", \
+            "0.02158, 0.02148, 0.02172, 0.02212, 0.02239, 0.02252" \
           );
         }
       }
@@ -450,8 +450,8 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
             "0.01459, 0.01481, 0.01532, 0.01572, 0.01566, 0.01577", \
             "0.01427, 0.01437, 0.0148, 0.01519, 0.01553, 0.01563", \
             "0.01553, 0.0154, 0.01556, 0.0159, 0.01613, 0.01625", \
-            "0.02541, 0.02454, 0.02392, 0.02382, 0.0239, 0.02399", \
-            "0.04002, 0.03858, 0.0368, 0.03608, 0.03589, 0.03587" \
+            "0.02541, 0.02453, 0.02391, 0.02382, 0.0239, 0.02399", \
+            "0.04002, 0.03859, 0.03679, 0.03608, 0.03589, 0.03587" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01701, 0.01721, 0.01773, 0.01815, 0.0182, 0.0182", \
-            "0.01656, 0.01661, 0.01712, 0.01758, 0.01795, 0.01803", \
-            "0.01754, 0.01734, 0.01759, 0.01798, 0.01825, 0.01838", \
-            "0.0269, 0.02604, 0.02545, 0.02543, 0.02559, 0.02572", \
-            "0.04128, 0.03996, 0.03829, 0.03762, 0.03748, 0.03752" \
+            "0.01653, 0.01661, 0.01712, 0.01758, 0.01795, 0.01803", \
+            "0.01753, 0.01734, 0.01759, 0.01798, 0.01825, 0.01838", \
+            "0.02689, 0.02604, 0.02543, 0.02541, 0.02559, 0.02572", \
+            "0.04125, 0.03993, 0.03828, 0.03762, 0.03748, 0.03752" \
           );
         }
       }

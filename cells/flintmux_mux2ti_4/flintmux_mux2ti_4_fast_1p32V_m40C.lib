@@ -346,10 +346,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02743, 0.02603, 0.02611, 0.02704, 0.02746, 0.02752", \
-            "0.02781, 0.02613, 0.02591, 0.02666, 0.02738, 0.02765", \
-            "0.03164, 0.02861, 0.027, 0.02704, 0.02763, 0.02792", \
-            "0.05327, 0.04676, 0.03968, 0.03679, 0.0359, 0.03579", \
-            "0.08304, 0.07476, 0.0619, 0.05514, 0.05208, 0.05097" \
+            "0.0278, 0.02612, 0.02591, 0.02666, 0.02738, 0.02765", \
+            "0.03164, 0.0286, 0.027, 0.02704, 0.02763, 0.02792", \
+            "0.05328, 0.04676, 0.03968, 0.03679, 0.0359, 0.03579", \
+            "0.08305, 0.07477, 0.06194, 0.05516, 0.05208, 0.05097" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03488, 0.03239, 0.03184, 0.03265, 0.03304, 0.03347", \
-            "0.03515, 0.03244, 0.03166, 0.03242, 0.03317, 0.03345", \
-            "0.03886, 0.03504, 0.03274, 0.03288, 0.03347, 0.03384", \
-            "0.06014, 0.05348, 0.04516, 0.04225, 0.04173, 0.0418", \
-            "0.08965, 0.08156, 0.0676, 0.06031, 0.05772, 0.05705" \
+            "0.0351, 0.03239, 0.03166, 0.03242, 0.03317, 0.03345", \
+            "0.03886, 0.03499, 0.03274, 0.03288, 0.03347, 0.03384", \
+            "0.06006, 0.05341, 0.04516, 0.04225, 0.04173, 0.0418", \
+            "0.08955, 0.08146, 0.06735, 0.06019, 0.05772, 0.05705" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02503, 0.02365, 0.02377, 0.0247, 0.02516, 0.02513", \
-            "0.02543, 0.02374, 0.02352, 0.02428, 0.02499, 0.02524", \
+            "0.02542, 0.02374, 0.02352, 0.02428, 0.02499, 0.02524", \
             "0.02955, 0.02642, 0.0247, 0.02468, 0.02529, 0.02557", \
-            "0.05316, 0.04655, 0.03892, 0.03569, 0.03462, 0.03444", \
-            "0.08608, 0.07784, 0.06424, 0.05655, 0.05298, 0.05163" \
+            "0.05317, 0.04655, 0.03892, 0.03569, 0.03462, 0.03444", \
+            "0.08609, 0.07785, 0.06424, 0.05657, 0.05298, 0.05163" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03729, 0.03481, 0.03422, 0.03504, 0.03548, 0.03607", \
-            "0.03755, 0.03482, 0.03401, 0.03477, 0.03554, 0.03584", \
-            "0.04144, 0.03756, 0.03513, 0.03523, 0.03583, 0.0362", \
-            "0.06457, 0.05784, 0.04898, 0.04569, 0.04504, 0.04507", \
-            "0.09729, 0.08924, 0.07462, 0.06627, 0.06316, 0.0623" \
+            "0.03749, 0.03477, 0.03401, 0.03477, 0.03554, 0.03584", \
+            "0.04144, 0.0375, 0.03513, 0.03523, 0.03583, 0.0362", \
+            "0.06447, 0.05776, 0.04898, 0.04569, 0.04504, 0.04507", \
+            "0.09717, 0.08914, 0.07454, 0.06614, 0.06316, 0.0623" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02419, 0.02282, 0.02306, 0.02406, 0.02419, 0.02429", \
-            "0.02548, 0.02345, 0.02279, 0.02343, 0.02414, 0.02442", \
-            "0.03756, 0.03333, 0.03004, 0.02898, 0.02913, 0.02938", \
-            "0.09803, 0.09005, 0.07784, 0.07072, 0.067, 0.06551", \
-            "0.1851, 0.1755, 0.1546, 0.1378, 0.128, 0.123" \
+            "0.02547, 0.02344, 0.02279, 0.02343, 0.02414, 0.02442", \
+            "0.03756, 0.03333, 0.03003, 0.02898, 0.02913, 0.02938", \
+            "0.09805, 0.09007, 0.07784, 0.07074, 0.067, 0.06551", \
+            "0.1851, 0.1755, 0.1546, 0.1379, 0.128, 0.123" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04001, 0.0375, 0.0371, 0.0379, 0.03816, 0.03786", \
-            "0.04094, 0.03798, 0.03687, 0.03755, 0.0383, 0.03856", \
-            "0.05254, 0.04768, 0.04359, 0.04273, 0.04299, 0.04329", \
-            "0.1102, 0.1023, 0.08913, 0.08197, 0.07902, 0.07808", \
-            "0.1904, 0.1813, 0.1608, 0.1445, 0.1363, 0.1329" \
+            "0.04091, 0.03796, 0.03687, 0.03755, 0.0383, 0.03856", \
+            "0.05254, 0.04768, 0.04357, 0.04273, 0.04299, 0.04329", \
+            "0.1101, 0.1023, 0.08908, 0.08185, 0.07902, 0.07808", \
+            "0.1903, 0.1812, 0.1608, 0.1442, 0.1363, 0.1329" \
           );
         }
       }
@@ -423,10 +423,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03955, 0.03814, 0.03816, 0.03882, 0.03937, 0.03958", \
-            "0.03979, 0.03839, 0.03848, 0.03929, 0.03986, 0.04006", \
+            "0.0398, 0.03839, 0.03848, 0.03929, 0.03986, 0.04006", \
             "0.04253, 0.04115, 0.0412, 0.04197, 0.04267, 0.04287", \
-            "0.05391, 0.05221, 0.05182, 0.05241, 0.0531, 0.05335", \
-            "0.06756, 0.06548, 0.0647, 0.06501, 0.06551, 0.06579" \
+            "0.05387, 0.05218, 0.05182, 0.05241, 0.0531, 0.05335", \
+            "0.06749, 0.06542, 0.06466, 0.06501, 0.06551, 0.06579" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,9 +434,9 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03244, 0.02994, 0.02939, 0.03021, 0.03073, 0.03084", \
-            "0.03231, 0.02974, 0.02928, 0.03006, 0.03099, 0.03119", \
-            "0.03417, 0.03167, 0.03122, 0.03202, 0.03277, 0.03299", \
-            "0.04473, 0.04198, 0.04106, 0.04166, 0.0423, 0.0426", \
+            "0.03227, 0.02974, 0.02928, 0.03006, 0.03099, 0.03119", \
+            "0.03415, 0.03167, 0.03122, 0.03202, 0.03277, 0.03299", \
+            "0.04472, 0.04197, 0.04106, 0.04166, 0.0423, 0.0426", \
             "0.05834, 0.05522, 0.05378, 0.05408, 0.0546, 0.05492" \
           );
         }
@@ -448,10 +448,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03187, 0.03048, 0.03061, 0.03144, 0.03178, 0.03194", \
-            "0.03264, 0.03092, 0.03063, 0.03136, 0.032, 0.03224", \
-            "0.04004, 0.03724, 0.03562, 0.03547, 0.0359, 0.03613", \
-            "0.07597, 0.07113, 0.06483, 0.06156, 0.06005, 0.05943", \
-            "0.1263, 0.1205, 0.1097, 0.1014, 0.09676, 0.09437" \
+            "0.03263, 0.03091, 0.03063, 0.03136, 0.032, 0.03224", \
+            "0.04005, 0.03724, 0.03562, 0.03547, 0.0359, 0.03613", \
+            "0.07596, 0.07112, 0.06483, 0.06157, 0.06005, 0.05943", \
+            "0.1263, 0.1205, 0.1096, 0.1015, 0.09676, 0.09437" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03622, 0.03372, 0.03325, 0.03406, 0.03445, 0.03435", \
-            "0.03663, 0.03386, 0.03307, 0.0338, 0.03465, 0.03488", \
-            "0.04335, 0.03967, 0.0374, 0.03738, 0.03788, 0.03814", \
-            "0.07749, 0.07216, 0.06509, 0.06181, 0.06066, 0.06034", \
-            "0.1244, 0.1183, 0.1073, 0.09927, 0.09545, 0.09392" \
+            "0.03659, 0.03385, 0.03307, 0.0338, 0.03465, 0.03488", \
+            "0.04334, 0.03967, 0.03739, 0.03738, 0.03788, 0.03814", \
+            "0.07743, 0.07211, 0.06507, 0.06176, 0.06066, 0.06034", \
+            "0.1243, 0.1182, 0.1073, 0.09916, 0.09545, 0.09392" \
           );
         }
       }

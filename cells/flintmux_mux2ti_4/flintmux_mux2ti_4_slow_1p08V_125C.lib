@@ -346,10 +346,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01568, 0.01577, 0.0163, 0.01698, 0.0173, 0.01744", \
-            "0.01562, 0.01563, 0.01617, 0.01685, 0.0172, 0.01734", \
-            "0.01574, 0.01559, 0.01594, 0.01651, 0.01693, 0.01712", \
-            "0.01764, 0.01661, 0.01628, 0.01652, 0.01693, 0.01722", \
-            "0.0213, 0.01916, 0.01788, 0.01767, 0.01789, 0.01815" \
+            "0.01562, 0.01562, 0.01617, 0.01685, 0.0172, 0.01734", \
+            "0.01574, 0.01558, 0.01594, 0.01651, 0.01693, 0.01712", \
+            "0.01763, 0.01661, 0.01627, 0.01652, 0.01693, 0.01722", \
+            "0.0213, 0.01915, 0.01789, 0.01767, 0.01789, 0.01815" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0195, 0.01928, 0.01978, 0.02034, 0.0206, 0.02083", \
-            "0.01948, 0.01919, 0.01963, 0.02033, 0.02074, 0.02092", \
-            "0.0196, 0.01918, 0.01946, 0.02012, 0.02057, 0.02079", \
-            "0.0216, 0.02031, 0.01981, 0.02009, 0.02056, 0.02086", \
-            "0.02529, 0.02303, 0.02142, 0.02115, 0.02145, 0.02174" \
+            "0.01948, 0.01914, 0.01963, 0.02033, 0.02074, 0.02092", \
+            "0.0196, 0.01914, 0.01946, 0.02012, 0.02057, 0.02079", \
+            "0.02156, 0.02031, 0.01977, 0.02009, 0.02056, 0.02086", \
+            "0.02525, 0.023, 0.02136, 0.02115, 0.02145, 0.02174" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01428, 0.01438, 0.0149, 0.01563, 0.01598, 0.01611", \
-            "0.01422, 0.01423, 0.01477, 0.01546, 0.0158, 0.01594", \
-            "0.01434, 0.01417, 0.01451, 0.01509, 0.01551, 0.0157", \
-            "0.01643, 0.0153, 0.0149, 0.01511, 0.01551, 0.01579", \
-            "0.02048, 0.01819, 0.01673, 0.01642, 0.01661, 0.01686" \
+            "0.01422, 0.01422, 0.01477, 0.01546, 0.0158, 0.01594", \
+            "0.01434, 0.01416, 0.01451, 0.01509, 0.01551, 0.0157", \
+            "0.01642, 0.0153, 0.01489, 0.01511, 0.01551, 0.01579", \
+            "0.02048, 0.01818, 0.01673, 0.01642, 0.01661, 0.01686" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02094, 0.02074, 0.02119, 0.02177, 0.02212, 0.02237", \
-            "0.02091, 0.02061, 0.02105, 0.02177, 0.02218, 0.02236", \
-            "0.02102, 0.02059, 0.02085, 0.02152, 0.02198, 0.02222", \
-            "0.02318, 0.02182, 0.02125, 0.02149, 0.02196, 0.02227", \
-            "0.02725, 0.02489, 0.02308, 0.02271, 0.02297, 0.02326" \
+            "0.02091, 0.02055, 0.02105, 0.02177, 0.02218, 0.02236", \
+            "0.02102, 0.02054, 0.02085, 0.02152, 0.02198, 0.02222", \
+            "0.02314, 0.02182, 0.02119, 0.02149, 0.02196, 0.02227", \
+            "0.02721, 0.02484, 0.02308, 0.02271, 0.02297, 0.02326" \
           );
         }
       }
@@ -397,9 +397,9 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01414, 0.01432, 0.01499, 0.01557, 0.01579, 0.01589", \
-            "0.01372, 0.0137, 0.01426, 0.01499, 0.01535, 0.01548", \
-            "0.01419, 0.01381, 0.01394, 0.01448, 0.01494, 0.01518", \
-            "0.0209, 0.01903, 0.01782, 0.01754, 0.01776, 0.01804", \
+            "0.01372, 0.01369, 0.01426, 0.01499, 0.01535, 0.01548", \
+            "0.01419, 0.0138, 0.01394, 0.01448, 0.01494, 0.01518", \
+            "0.02089, 0.01903, 0.01782, 0.01754, 0.01776, 0.01804", \
             "0.0325, 0.02917, 0.02613, 0.02482, 0.02445, 0.02451" \
           );
         }
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02311, 0.0229, 0.02353, 0.02409, 0.0243, 0.02442", \
-            "0.02269, 0.0224, 0.02291, 0.02363, 0.02398, 0.02412", \
-            "0.02311, 0.0225, 0.02259, 0.02322, 0.02368, 0.02391", \
-            "0.02978, 0.0277, 0.02618, 0.02589, 0.02618, 0.02646", \
-            "0.04118, 0.03785, 0.03438, 0.0329, 0.03257, 0.03268" \
+            "0.02269, 0.02237, 0.02291, 0.02363, 0.02398, 0.02412", \
+            "0.02311, 0.02248, 0.02259, 0.02322, 0.02368, 0.02391", \
+            "0.02976, 0.0277, 0.02618, 0.02589, 0.02618, 0.02646", \
+            "0.04117, 0.03785, 0.03438, 0.03288, 0.03257, 0.03268" \
           );
         }
       }
@@ -425,7 +425,7 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
             "0.02344, 0.02348, 0.024, 0.02439, 0.02488, 0.02492", \
             "0.02328, 0.0233, 0.02384, 0.02435, 0.02468, 0.02485", \
             "0.02341, 0.02344, 0.02398, 0.02454, 0.02485, 0.02501", \
-            "0.02481, 0.0248, 0.02526, 0.02583, 0.02618, 0.02635", \
+            "0.02482, 0.0248, 0.02526, 0.02583, 0.02618, 0.02635", \
             "0.02693, 0.02684, 0.02719, 0.02773, 0.02813, 0.02832" \
           );
         }
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0184, 0.01823, 0.01862, 0.01923, 0.01964, 0.01981", \
-            "0.01814, 0.01785, 0.01832, 0.01898, 0.01934, 0.0195", \
-            "0.01803, 0.01775, 0.01823, 0.01888, 0.01923, 0.01939", \
-            "0.01903, 0.01871, 0.01913, 0.01977, 0.02017, 0.02035", \
-            "0.02101, 0.02064, 0.02092, 0.02152, 0.02196, 0.02217" \
+            "0.01814, 0.01781, 0.01832, 0.01898, 0.01934, 0.0195", \
+            "0.01803, 0.01772, 0.01823, 0.01888, 0.01923, 0.01939", \
+            "0.01901, 0.01871, 0.01913, 0.01977, 0.02017, 0.02035", \
+            "0.021, 0.02063, 0.02092, 0.02152, 0.02196, 0.02217" \
           );
         }
       }
@@ -449,9 +449,9 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           values ( \
             "0.01879, 0.0189, 0.01949, 0.01998, 0.02033, 0.02041", \
             "0.0185, 0.0185, 0.01905, 0.01967, 0.02001, 0.02016", \
-            "0.0188, 0.01863, 0.01896, 0.01951, 0.0199, 0.02009", \
+            "0.0188, 0.01862, 0.01896, 0.01951, 0.0199, 0.02009", \
             "0.02285, 0.02192, 0.02154, 0.02168, 0.02197, 0.0222", \
-            "0.02972, 0.028, 0.02666, 0.02628, 0.02629, 0.02642" \
+            "0.02971, 0.028, 0.02666, 0.02628, 0.02629, 0.02642" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02076, 0.02057, 0.02107, 0.02166, 0.02197, 0.02212", \
-            "0.02041, 0.02012, 0.02061, 0.0213, 0.02166, 0.02181", \
-            "0.02057, 0.02012, 0.02041, 0.02105, 0.02146, 0.02165", \
-            "0.0244, 0.02321, 0.02266, 0.02283, 0.02317, 0.02341", \
-            "0.0311, 0.02925, 0.02765, 0.02721, 0.02727, 0.02743" \
+            "0.02041, 0.02009, 0.02061, 0.0213, 0.02166, 0.02181", \
+            "0.02057, 0.0201, 0.02041, 0.02105, 0.02146, 0.02165", \
+            "0.02438, 0.02321, 0.02266, 0.02283, 0.02317, 0.02341", \
+            "0.03108, 0.02924, 0.02765, 0.0272, 0.02727, 0.02743" \
           );
         }
       }

@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02021, 0.02006, 0.02067, 0.02155, 0.02195, 0.02205", \
-            "0.02018, 0.01992, 0.02044, 0.02129, 0.02184, 0.02204", \
-            "0.02094, 0.0202, 0.02027, 0.0209, 0.02147, 0.02175", \
+            "0.0202, 0.02006, 0.02067, 0.02155, 0.02195, 0.02205", \
+            "0.02018, 0.01991, 0.02044, 0.02129, 0.02184, 0.02204", \
+            "0.02094, 0.02019, 0.02027, 0.0209, 0.02147, 0.02175", \
             "0.02726, 0.02437, 0.02266, 0.02236, 0.02265, 0.02299", \
-            "0.03714, 0.03245, 0.0283, 0.02686, 0.02658, 0.02672" \
+            "0.03715, 0.03245, 0.0283, 0.02687, 0.02658, 0.02672" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02557, 0.02473, 0.02509, 0.02592, 0.0263, 0.02659", \
-            "0.02552, 0.02461, 0.02494, 0.02579, 0.02633, 0.02659", \
-            "0.02626, 0.02493, 0.02481, 0.02553, 0.02613, 0.02645", \
-            "0.03268, 0.02942, 0.0272, 0.02696, 0.02736, 0.02773", \
-            "0.0426, 0.03781, 0.0329, 0.03143, 0.03128, 0.03151" \
+            "0.02549, 0.02473, 0.02509, 0.02592, 0.0263, 0.02659", \
+            "0.02552, 0.02456, 0.02494, 0.02579, 0.02633, 0.02659", \
+            "0.02626, 0.02489, 0.02481, 0.02553, 0.02613, 0.02645", \
+            "0.03263, 0.02938, 0.0272, 0.02696, 0.02736, 0.02773", \
+            "0.04255, 0.03776, 0.0329, 0.03136, 0.03128, 0.03151" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01836, 0.01823, 0.01885, 0.01975, 0.02017, 0.02022", \
-            "0.01833, 0.01808, 0.01861, 0.01945, 0.02003, 0.02022", \
-            "0.01914, 0.01836, 0.0184, 0.01902, 0.01958, 0.01988", \
-            "0.02607, 0.02302, 0.02109, 0.02069, 0.02094, 0.02127", \
-            "0.03703, 0.03218, 0.02755, 0.02587, 0.02548, 0.02558" \
+            "0.01835, 0.01823, 0.01885, 0.01975, 0.02017, 0.02022", \
+            "0.01833, 0.01807, 0.01861, 0.01945, 0.02003, 0.02022", \
+            "0.01914, 0.01835, 0.0184, 0.01902, 0.01958, 0.01988", \
+            "0.02607, 0.02301, 0.02109, 0.02069, 0.02094, 0.02127", \
+            "0.03703, 0.03218, 0.02755, 0.02588, 0.02548, 0.02558" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02745, 0.02661, 0.02696, 0.02781, 0.02823, 0.02851", \
-            "0.02738, 0.02646, 0.02678, 0.02764, 0.02822, 0.02847", \
-            "0.02814, 0.02678, 0.02662, 0.02735, 0.02795, 0.02828", \
-            "0.0351, 0.03172, 0.02927, 0.02892, 0.02931, 0.02967", \
-            "0.0461, 0.0412, 0.03581, 0.03406, 0.0338, 0.03402" \
+            "0.02735, 0.02661, 0.02696, 0.02781, 0.02823, 0.02851", \
+            "0.02738, 0.0264, 0.02678, 0.02764, 0.02822, 0.02847", \
+            "0.02814, 0.02672, 0.02662, 0.02735, 0.02795, 0.02828", \
+            "0.03504, 0.03167, 0.02927, 0.02892, 0.02931, 0.02967", \
+            "0.04603, 0.04114, 0.03581, 0.03399, 0.0338, 0.03402" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01792, 0.01782, 0.01862, 0.01946, 0.01957, 0.01965", \
-            "0.01765, 0.01728, 0.01771, 0.01854, 0.01937, 0.01958", \
+            "0.01791, 0.01782, 0.01862, 0.01946, 0.01957, 0.01965", \
+            "0.01765, 0.01727, 0.01771, 0.01854, 0.01937, 0.01958", \
             "0.02036, 0.01904, 0.01852, 0.01888, 0.01945, 0.0198", \
             "0.04002, 0.03578, 0.03196, 0.0303, 0.02986, 0.02996", \
-            "0.06999, 0.06385, 0.05551, 0.05118, 0.0491, 0.04839" \
+            "0.06999, 0.06385, 0.05551, 0.05119, 0.0491, 0.04839" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02988, 0.02904, 0.02957, 0.03043, 0.03061, 0.03057", \
-            "0.02954, 0.02856, 0.02889, 0.02968, 0.03041, 0.03063", \
+            "0.02985, 0.02904, 0.02957, 0.03043, 0.03061, 0.03057", \
+            "0.02954, 0.02853, 0.02889, 0.02968, 0.03041, 0.03063", \
             "0.03213, 0.03027, 0.02957, 0.03007, 0.03068, 0.03102", \
-            "0.05178, 0.04726, 0.04267, 0.04096, 0.04071, 0.04089", \
-            "0.08044, 0.07442, 0.06553, 0.06109, 0.05935, 0.05894" \
+            "0.05174, 0.04723, 0.04267, 0.04096, 0.04071, 0.04089", \
+            "0.0804, 0.07439, 0.06553, 0.06101, 0.05935, 0.05894" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02995, 0.02977, 0.03032, 0.03095, 0.03142, 0.03182", \
-            "0.02985, 0.02966, 0.03025, 0.03094, 0.0313, 0.0315", \
-            "0.03049, 0.03032, 0.03089, 0.03165, 0.03212, 0.03233", \
-            "0.03459, 0.0343, 0.0347, 0.03541, 0.03593, 0.03616", \
-            "0.03974, 0.03925, 0.03945, 0.04006, 0.0406, 0.04089" \
+            "0.02996, 0.02977, 0.03032, 0.03095, 0.03142, 0.03182", \
+            "0.02985, 0.02967, 0.03025, 0.03094, 0.0313, 0.0315", \
+            "0.0305, 0.03032, 0.03089, 0.03165, 0.03212, 0.03233", \
+            "0.03458, 0.03429, 0.0347, 0.03541, 0.03593, 0.03616", \
+            "0.03971, 0.03923, 0.03943, 0.04006, 0.0406, 0.04089" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02392, 0.02309, 0.02348, 0.02423, 0.02476, 0.02496", \
-            "0.02358, 0.02271, 0.02312, 0.02389, 0.02453, 0.02473", \
-            "0.02375, 0.0229, 0.02332, 0.02415, 0.02459, 0.02479", \
-            "0.02705, 0.02614, 0.0264, 0.02718, 0.02772, 0.02796", \
-            "0.03204, 0.03094, 0.03097, 0.03164, 0.03221, 0.0325" \
+            "0.02384, 0.02309, 0.02348, 0.02423, 0.02476, 0.02496", \
+            "0.02358, 0.02267, 0.02312, 0.02389, 0.02453, 0.02473", \
+            "0.02372, 0.02288, 0.02332, 0.02415, 0.02459, 0.02479", \
+            "0.02704, 0.02613, 0.0264, 0.02718, 0.02772, 0.02796", \
+            "0.03204, 0.03094, 0.03096, 0.03164, 0.03221, 0.0325" \
           );
         }
       }
@@ -451,18 +451,18 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
             "0.02375, 0.02347, 0.02398, 0.02474, 0.02533, 0.02554", \
             "0.02543, 0.02468, 0.02471, 0.02526, 0.02579, 0.02606", \
             "0.0373, 0.03504, 0.03333, 0.03286, 0.0329, 0.03306", \
-            "0.05486, 0.05155, 0.04748, 0.04562, 0.04485, 0.04464" \
+            "0.05485, 0.05154, 0.04747, 0.04563, 0.04485, 0.04464" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0269, 0.02607, 0.02653, 0.02733, 0.02769, 0.02776", \
-            "0.02656, 0.02563, 0.026, 0.02679, 0.02747, 0.02768", \
-            "0.02794, 0.02659, 0.02644, 0.02711, 0.02763, 0.0279", \
-            "0.03941, 0.0367, 0.03453, 0.03407, 0.03421, 0.03443", \
-            "0.05624, 0.05268, 0.04825, 0.04636, 0.04578, 0.04572" \
+            "0.02684, 0.02607, 0.02653, 0.02733, 0.02769, 0.02776", \
+            "0.02656, 0.0256, 0.026, 0.02679, 0.02747, 0.02768", \
+            "0.02792, 0.02658, 0.02644, 0.02711, 0.02763, 0.0279", \
+            "0.03939, 0.03668, 0.03453, 0.03407, 0.03421, 0.03443", \
+            "0.05622, 0.05267, 0.04825, 0.04633, 0.04578, 0.04572" \
           );
         }
       }

@@ -215,7 +215,7 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
             "0.1782, 0.1783, 0.1789, 0.1796, 0.1818, 0.1837", \
             "0.1993, 0.1993, 0.1999, 0.2005, 0.2013, 0.1982", \
             "0.3579, 0.3579, 0.3584, 0.359, 0.3594, 0.3602", \
-            "0.5915, 0.5915, 0.5919, 0.5925, 0.5928, 0.5928" \
+            "0.5915, 0.5915, 0.5919, 0.5925, 0.5929, 0.5928" \
           );
         }
       }

@@ -203,7 +203,7 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
             "0.1441, 0.1441, 0.1445, 0.1452, 0.1448, 0.1449", \
             "0.1402, 0.1403, 0.1407, 0.1415, 0.1431, 0.1406", \
             "0.1419, 0.142, 0.1425, 0.1431, 0.1442, 0.1459", \
-            "0.186, 0.1861, 0.1865, 0.187, 0.1878, 0.1875", \
+            "0.186, 0.1861, 0.1865, 0.1871, 0.1878, 0.1875", \
             "0.2663, 0.2664, 0.2668, 0.2673, 0.2675, 0.2678" \
           );
         }
@@ -214,7 +214,7 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
             "0.1468, 0.1472, 0.1477, 0.1484, 0.148, 0.1481", \
             "0.1431, 0.1434, 0.1439, 0.1447, 0.1458, 0.1439", \
             "0.1449, 0.1451, 0.1457, 0.1462, 0.1471, 0.1482", \
-            "0.189, 0.1891, 0.1897, 0.1901, 0.1908, 0.1907", \
+            "0.189, 0.1892, 0.1897, 0.1902, 0.1908, 0.1907", \
             "0.2692, 0.2694, 0.2698, 0.2703, 0.2705, 0.2708" \
           );
         }

@@ -203,8 +203,8 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
             "0.1827, 0.1828, 0.1835, 0.1846, 0.1853, 0.1847", \
             "0.1805, 0.1806, 0.1814, 0.1818, 0.184, 0.1861", \
             "0.2015, 0.2016, 0.2023, 0.2033, 0.2047, 0.2009", \
-            "0.3601, 0.3602, 0.3607, 0.3616, 0.3631, 0.3632", \
-            "0.5937, 0.5937, 0.5942, 0.595, 0.5958, 0.597" \
+            "0.3601, 0.3602, 0.3608, 0.3616, 0.3631, 0.3632", \
+            "0.5938, 0.5938, 0.5943, 0.5951, 0.5958, 0.597" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -214,8 +214,8 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
             "0.1872, 0.1872, 0.188, 0.1888, 0.1893, 0.1885", \
             "0.185, 0.185, 0.1858, 0.1861, 0.1884, 0.1904", \
             "0.2061, 0.206, 0.2067, 0.2076, 0.2081, 0.2052", \
-            "0.3645, 0.3644, 0.365, 0.3657, 0.3669, 0.3668", \
-            "0.598, 0.5979, 0.5984, 0.5991, 0.5997, 0.6" \
+            "0.3645, 0.3645, 0.3651, 0.3658, 0.3669, 0.3668", \
+            "0.5981, 0.5979, 0.5985, 0.5992, 0.5997, 0.6" \
           );
         }
       }

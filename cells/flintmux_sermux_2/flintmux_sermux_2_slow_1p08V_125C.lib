@@ -203,7 +203,7 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
             "0.1196, 0.1199, 0.1204, 0.1209, 0.1211, 0.1215", \
             "0.1166, 0.1168, 0.1174, 0.1182, 0.1185, 0.1187", \
             "0.1151, 0.1153, 0.1158, 0.1164, 0.1173, 0.1178", \
-            "0.1265, 0.1267, 0.1271, 0.1277, 0.1279, 0.128", \
+            "0.1264, 0.1267, 0.1271, 0.1277, 0.1279, 0.128", \
             "0.1545, 0.1547, 0.1552, 0.1557, 0.156, 0.1561" \
           );
         }
@@ -215,7 +215,7 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
             "0.1193, 0.1196, 0.1202, 0.121, 0.1211, 0.1213", \
             "0.1179, 0.1181, 0.1187, 0.1192, 0.1199, 0.1203", \
             "0.1292, 0.1294, 0.1299, 0.1304, 0.1306, 0.1307", \
-            "0.1572, 0.1574, 0.1579, 0.1584, 0.1586, 0.1587" \
+            "0.1572, 0.1574, 0.158, 0.1584, 0.1586, 0.1587" \
           );
         }
       }

@@ -200,22 +200,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1488, 0.149, 0.1497, 0.1505, 0.1516, 0.15", \
+            "0.149, 0.149, 0.1497, 0.1505, 0.1516, 0.15", \
             "0.145, 0.1452, 0.1458, 0.1475, 0.1459, 0.1459", \
             "0.1467, 0.1469, 0.1475, 0.1485, 0.1508, 0.151", \
             "0.1907, 0.1909, 0.1915, 0.1922, 0.1926, 0.193", \
-            "0.271, 0.2712, 0.2717, 0.2723, 0.2728, 0.2734" \
+            "0.271, 0.2712, 0.2719, 0.2723, 0.2728, 0.2734" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1523, 0.1526, 0.1534, 0.154, 0.1548, 0.1532", \
+            "0.152, 0.1526, 0.1534, 0.154, 0.1548, 0.1532", \
             "0.1485, 0.1488, 0.1495, 0.1509, 0.1494, 0.1494", \
             "0.1503, 0.1505, 0.1512, 0.152, 0.1534, 0.1536", \
             "0.1942, 0.1944, 0.1951, 0.1956, 0.1961, 0.1965", \
-            "0.2744, 0.2746, 0.2752, 0.2757, 0.2761, 0.2766" \
+            "0.2744, 0.2746, 0.275, 0.2757, 0.2761, 0.2766" \
           );
         }
       }

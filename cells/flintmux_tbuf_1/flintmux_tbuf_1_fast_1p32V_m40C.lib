@@ -230,9 +230,9 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           values ( \
             "0.005312, 0.005813, 0.006291, 0.00662, 0.006584, 0.006495", \
             "0.005281, 0.005538, 0.006062, 0.006655, 0.006324, 0.006362", \
-            "0.01009, 0.01011, 0.01048, 0.01095, 0.01128, 0.01139", \
-            "0.03754, 0.03673, 0.03598, 0.03588, 0.03604, 0.03618", \
-            "0.07581, 0.07467, 0.07274, 0.07148, 0.07094, 0.07076" \
+            "0.01009, 0.01012, 0.01048, 0.01095, 0.01128, 0.01139", \
+            "0.03754, 0.03675, 0.03598, 0.03588, 0.03604, 0.03618", \
+            "0.07583, 0.07468, 0.07277, 0.07149, 0.07094, 0.07076" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -241,9 +241,9 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           values ( \
             "0.01372, 0.01422, 0.01466, 0.01481, 0.01444, 0.01468", \
             "0.01375, 0.01406, 0.01459, 0.01491, 0.01494, 0.01498", \
-            "0.01835, 0.01835, 0.01881, 0.01931, 0.01958, 0.0197", \
-            "0.0462, 0.04537, 0.04449, 0.04451, 0.04484, 0.04503", \
-            "0.08512, 0.08401, 0.08193, 0.0806, 0.08026, 0.08025" \
+            "0.01835, 0.01834, 0.01881, 0.01931, 0.01958, 0.0197", \
+            "0.0462, 0.04534, 0.04449, 0.04451, 0.04484, 0.04503", \
+            "0.08505, 0.08396, 0.08183, 0.08058, 0.08026, 0.08025" \
           );
         }
       }
@@ -256,8 +256,8 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
             "0.01959, 0.0196, 0.01958, 0.01943, 0.01952, 0.01952", \
             "0.02019, 0.02017, 0.02022, 0.02015, 0.02014, 0.02014", \
             "0.02591, 0.02553, 0.0252, 0.02517, 0.02516, 0.02516", \
-            "0.05206, 0.0524, 0.05106, 0.04907, 0.04888, 0.04884", \
-            "0.08527, 0.08724, 0.08806, 0.08342, 0.08132, 0.08111" \
+            "0.05204, 0.05235, 0.05106, 0.04906, 0.04888, 0.04884", \
+            "0.08526, 0.08723, 0.08797, 0.0834, 0.08132, 0.08111" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           values ( \
             "0.0195, 0.0195, 0.0195, 0.01926, 0.01878, 0.01935", \
             "0.01996, 0.01997, 0.02, 0.02025, 0.0201, 0.0201", \
-            "0.02455, 0.02456, 0.02458, 0.02458, 0.02454, 0.02454", \
-            "0.04754, 0.04755, 0.0476, 0.04767, 0.04774, 0.04775", \
-            "0.07909, 0.0791, 0.0791, 0.07917, 0.07923, 0.07929" \
+            "0.02454, 0.02456, 0.02458, 0.02458, 0.02454, 0.02454", \
+            "0.04751, 0.04753, 0.04755, 0.04762, 0.04774, 0.04775", \
+            "0.07901, 0.07905, 0.0791, 0.07914, 0.07923, 0.07929" \
           );
         }
       }

@@ -230,9 +230,9 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           values ( \
             "0.003942, 0.004269, 0.00453, 0.00461, 0.004273, 0.004274", \
             "0.003456, 0.003704, 0.004059, 0.004331, 0.004374, 0.004388", \
-            "0.003464, 0.0036, 0.003891, 0.004134, 0.004231, 0.004266", \
-            "0.006294, 0.006275, 0.006452, 0.006715, 0.006912, 0.007009", \
-            "0.01163, 0.01139, 0.01135, 0.01156, 0.01177, 0.0119" \
+            "0.003465, 0.0036, 0.003891, 0.004134, 0.004231, 0.004266", \
+            "0.006294, 0.006276, 0.006454, 0.006715, 0.006912, 0.007009", \
+            "0.01164, 0.0114, 0.01135, 0.01156, 0.01177, 0.0119" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -241,9 +241,9 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           values ( \
             "0.009006, 0.009328, 0.009502, 0.009539, 0.009431, 0.009439", \
             "0.008584, 0.008862, 0.009174, 0.009283, 0.009338, 0.009371", \
-            "0.008554, 0.008723, 0.009044, 0.009254, 0.009335, 0.009365", \
-            "0.01125, 0.01121, 0.01142, 0.01174, 0.01194, 0.01202", \
-            "0.01677, 0.0165, 0.01639, 0.01667, 0.01694, 0.01707" \
+            "0.008552, 0.008723, 0.009044, 0.009254, 0.009335, 0.009365", \
+            "0.01125, 0.0112, 0.01142, 0.01174, 0.01194, 0.01202", \
+            "0.01676, 0.0165, 0.01639, 0.01667, 0.01694, 0.01707" \
           );
         }
       }
@@ -256,7 +256,7 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
             "0.01242, 0.0124, 0.01247, 0.01206, 0.01232, 0.01231", \
             "0.01212, 0.01212, 0.01209, 0.01212, 0.01212, 0.01211", \
             "0.01235, 0.01234, 0.01235, 0.01233, 0.01233, 0.01233", \
-            "0.01577, 0.01553, 0.01534, 0.01532, 0.01532, 0.01532", \
+            "0.01577, 0.01553, 0.01533, 0.01532, 0.01532, 0.01532", \
             "0.0212, 0.02111, 0.02028, 0.02016, 0.02014, 0.02013" \
           );
         }
@@ -268,7 +268,7 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
             "0.01213, 0.01213, 0.01211, 0.01197, 0.01197, 0.01197", \
             "0.01229, 0.01229, 0.01229, 0.01229, 0.01229, 0.01229", \
             "0.01494, 0.01495, 0.01497, 0.01498, 0.01498, 0.01498", \
-            "0.01955, 0.01956, 0.01959, 0.01961, 0.01962, 0.01962" \
+            "0.01955, 0.01956, 0.01958, 0.0196, 0.01962, 0.01962" \
           );
         }
       }

@@ -230,9 +230,9 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           values ( \
             "0.0046, 0.005021, 0.005364, 0.00557, 0.005393, 0.005286", \
             "0.004076, 0.004346, 0.00479, 0.005238, 0.005242, 0.005257", \
-            "0.004945, 0.00507, 0.005411, 0.00573, 0.005923, 0.00599", \
+            "0.004945, 0.005071, 0.005411, 0.00573, 0.005923, 0.00599", \
             "0.01374, 0.01349, 0.01353, 0.01384, 0.01412, 0.01429", \
-            "0.02747, 0.02685, 0.02629, 0.02628, 0.02646, 0.02662" \
+            "0.02748, 0.02686, 0.02629, 0.02628, 0.02646, 0.02662" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -242,8 +242,8 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
             "0.01119, 0.0116, 0.01188, 0.01195, 0.01123, 0.01207", \
             "0.01074, 0.01107, 0.01148, 0.01184, 0.01192, 0.01196", \
             "0.01151, 0.01166, 0.01206, 0.01239, 0.01253, 0.01256", \
-            "0.02046, 0.02015, 0.02015, 0.02058, 0.02091, 0.02107", \
-            "0.03467, 0.03405, 0.03336, 0.03334, 0.03366, 0.03386" \
+            "0.02046, 0.02014, 0.02015, 0.02058, 0.02091, 0.02107", \
+            "0.03464, 0.03403, 0.03336, 0.03334, 0.03366, 0.03386" \
           );
         }
       }
@@ -256,8 +256,8 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
             "0.01572, 0.01572, 0.01567, 0.01536, 0.01567, 0.01566", \
             "0.01553, 0.01553, 0.01559, 0.01565, 0.01565, 0.01564", \
             "0.01692, 0.01683, 0.01681, 0.01685, 0.01685, 0.01685", \
-            "0.0265, 0.02634, 0.02534, 0.02519, 0.02517, 0.02516", \
-            "0.03959, 0.03974, 0.03853, 0.03719, 0.03708, 0.03706" \
+            "0.0265, 0.02633, 0.02534, 0.02519, 0.02517, 0.02516", \
+            "0.03958, 0.03973, 0.03851, 0.03719, 0.03708, 0.03706" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -267,8 +267,8 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
             "0.01566, 0.01566, 0.01564, 0.01546, 0.0151, 0.01516", \
             "0.01546, 0.01546, 0.01551, 0.01582, 0.01586, 0.01586", \
             "0.01653, 0.01654, 0.01655, 0.01658, 0.01664, 0.01664", \
-            "0.02441, 0.02442, 0.02446, 0.02447, 0.0245, 0.0245", \
-            "0.03599, 0.03599, 0.03601, 0.03607, 0.03611, 0.03612" \
+            "0.0244, 0.02442, 0.02445, 0.02446, 0.0245, 0.0245", \
+            "0.03597, 0.03598, 0.03601, 0.03607, 0.03611, 0.03612" \
           );
         }
       }

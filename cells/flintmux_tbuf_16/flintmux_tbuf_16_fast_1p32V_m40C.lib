@@ -230,9 +230,9 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           values ( \
             "0.04596, 0.04923, 0.052, 0.05322, 0.05253, 0.05238", \
             "0.04354, 0.04542, 0.04856, 0.05046, 0.051, 0.05121", \
-            "0.05985, 0.06028, 0.06269, 0.0654, 0.06702, 0.06766", \
+            "0.05986, 0.06028, 0.06269, 0.0654, 0.06702, 0.06766", \
             "0.1652, 0.1645, 0.166, 0.1693, 0.1722, 0.1739", \
-            "0.3148, 0.3143, 0.3154, 0.3185, 0.3221, 0.3245" \
+            "0.315, 0.3144, 0.3154, 0.3186, 0.3221, 0.3245" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.08212, 0.08594, 0.08891, 0.08973, 0.08952, 0.09003", \
-            "0.08124, 0.08295, 0.08624, 0.08805, 0.08933, 0.08963", \
-            "0.09902, 0.09757, 0.09939, 0.1019, 0.1034, 0.1041", \
-            "0.2046, 0.2024, 0.2033, 0.2067, 0.2103, 0.2123", \
-            "0.3549, 0.354, 0.3551, 0.3584, 0.3626, 0.3656" \
+            "0.08122, 0.08295, 0.08624, 0.08805, 0.08933, 0.08963", \
+            "0.09899, 0.09757, 0.09939, 0.1019, 0.1034, 0.1041", \
+            "0.2045, 0.2024, 0.2031, 0.2067, 0.2103, 0.2123", \
+            "0.3543, 0.3537, 0.3549, 0.358, 0.3626, 0.3656" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           values ( \
             "0.08125, 0.08127, 0.08127, 0.08054, 0.08062, 0.08062", \
             "0.081, 0.08104, 0.08092, 0.08247, 0.08311, 0.08314", \
-            "0.08702, 0.087, 0.0871, 0.0875, 0.08758, 0.08758", \
-            "0.124, 0.1239, 0.1238, 0.1228, 0.1227, 0.1232", \
-            "0.1786, 0.1786, 0.1785, 0.1782, 0.178, 0.1779" \
+            "0.08697, 0.08699, 0.0871, 0.0875, 0.08758, 0.08758", \
+            "0.124, 0.1238, 0.1236, 0.1228, 0.1227, 0.1232", \
+            "0.1785, 0.1783, 0.1784, 0.1782, 0.178, 0.1779" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           values ( \
             "0.08516, 0.08519, 0.08521, 0.08489, 0.08445, 0.08464", \
             "0.0849, 0.08491, 0.08492, 0.08554, 0.08577, 0.08577", \
-            "0.09837, 0.09863, 0.09887, 0.09905, 0.09931, 0.09932", \
-            "0.1882, 0.189, 0.1904, 0.192, 0.193, 0.1934", \
-            "0.3214, 0.3219, 0.323, 0.325, 0.327, 0.3283" \
+            "0.09837, 0.09858, 0.09887, 0.09905, 0.09931, 0.09932", \
+            "0.1882, 0.1888, 0.1904, 0.192, 0.193, 0.1934", \
+            "0.3212, 0.3217, 0.323, 0.3248, 0.327, 0.3283" \
           );
         }
       }

@@ -230,9 +230,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.03101, 0.03302, 0.03453, 0.03421, 0.03402, 0.03402", \
             "0.0285, 0.03014, 0.03198, 0.0328, 0.033, 0.03305", \
-            "0.02746, 0.0285, 0.03025, 0.03155, 0.03208, 0.03227", \
-            "0.03873, 0.03859, 0.03967, 0.04115, 0.04225, 0.04279", \
-            "0.06194, 0.0607, 0.06112, 0.06264, 0.06401, 0.06481" \
+            "0.02746, 0.02851, 0.03025, 0.03155, 0.03208, 0.03227", \
+            "0.03873, 0.0386, 0.03967, 0.04115, 0.04225, 0.04279", \
+            "0.06194, 0.06072, 0.06112, 0.06264, 0.06401, 0.06481" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.05328, 0.05568, 0.05698, 0.05704, 0.05716, 0.05713", \
-            "0.05098, 0.05302, 0.05489, 0.05566, 0.05584, 0.05593", \
+            "0.05097, 0.05302, 0.05489, 0.05566, 0.05584, 0.05593", \
             "0.05047, 0.05145, 0.05339, 0.05458, 0.05508, 0.05527", \
-            "0.06365, 0.06172, 0.06186, 0.06319, 0.06417, 0.06467", \
-            "0.08905, 0.0854, 0.08379, 0.08485, 0.0862, 0.08696" \
+            "0.06365, 0.0617, 0.06186, 0.06319, 0.06417, 0.06467", \
+            "0.08905, 0.08537, 0.08379, 0.08485, 0.0862, 0.08696" \
           );
         }
       }
@@ -256,8 +256,8 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
             "0.05109, 0.05106, 0.05117, 0.05096, 0.05096, 0.05095", \
             "0.05021, 0.05019, 0.05041, 0.05015, 0.05014, 0.05013", \
             "0.05004, 0.05006, 0.05009, 0.05026, 0.05027, 0.05027", \
-            "0.05329, 0.05328, 0.05331, 0.0533, 0.0533, 0.05329", \
-            "0.06003, 0.06001, 0.05998, 0.05993, 0.05992, 0.05991" \
+            "0.05328, 0.05328, 0.05331, 0.0533, 0.0533, 0.05329", \
+            "0.06003, 0.05999, 0.05994, 0.05993, 0.05992, 0.05991" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.05398, 0.05398, 0.0539, 0.05366, 0.05384, 0.05384", \
-            "0.05276, 0.05277, 0.05288, 0.05272, 0.05272, 0.05272", \
-            "0.05269, 0.05269, 0.05271, 0.05278, 0.05278, 0.05278", \
-            "0.06027, 0.06043, 0.0606, 0.06069, 0.06072, 0.06073", \
-            "0.077, 0.07741, 0.07805, 0.07856, 0.07881, 0.07889" \
+            "0.05275, 0.05277, 0.05288, 0.05272, 0.05272, 0.05272", \
+            "0.05268, 0.05269, 0.05271, 0.05278, 0.05278, 0.05278", \
+            "0.06026, 0.06043, 0.06059, 0.06069, 0.06072, 0.06073", \
+            "0.07698, 0.0774, 0.07805, 0.07856, 0.07881, 0.07889" \
           );
         }
       }

@@ -232,18 +232,18 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
             "0.03486, 0.03676, 0.03926, 0.04073, 0.04115, 0.04129", \
             "0.03684, 0.03764, 0.03964, 0.04158, 0.04257, 0.04296", \
             "0.07255, 0.07164, 0.0728, 0.07503, 0.07683, 0.07781", \
-            "0.1294, 0.1277, 0.128, 0.1302, 0.1325, 0.1339" \
+            "0.1294, 0.1278, 0.128, 0.1302, 0.1325, 0.1339" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06666, 0.06982, 0.0718, 0.07219, 0.07179, 0.07192", \
-            "0.06396, 0.06624, 0.06888, 0.07001, 0.0705, 0.07059", \
+            "0.06658, 0.06982, 0.0718, 0.07219, 0.07179, 0.07192", \
+            "0.06394, 0.06624, 0.06888, 0.07001, 0.0705, 0.07059", \
             "0.06701, 0.06719, 0.0692, 0.07104, 0.07184, 0.07226", \
             "0.1052, 0.102, 0.1017, 0.104, 0.1059, 0.1069", \
-            "0.1634, 0.1598, 0.1584, 0.1603, 0.163, 0.1646" \
+            "0.1634, 0.1596, 0.1584, 0.1602, 0.163, 0.1646" \
           );
         }
       }
@@ -255,20 +255,20 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           values ( \
             "0.06518, 0.06518, 0.06513, 0.06457, 0.06501, 0.06528", \
             "0.06424, 0.06422, 0.06416, 0.06354, 0.06351, 0.06385", \
-            "0.06519, 0.06519, 0.06507, 0.06504, 0.06505, 0.06527", \
-            "0.07634, 0.07632, 0.07628, 0.07642, 0.07633, 0.07637", \
-            "0.0949, 0.09487, 0.09479, 0.0946, 0.09449, 0.09445" \
+            "0.06518, 0.06519, 0.06507, 0.06504, 0.06505, 0.06527", \
+            "0.07629, 0.07629, 0.07625, 0.07642, 0.07633, 0.07637", \
+            "0.09489, 0.0948, 0.09479, 0.0946, 0.09449, 0.09445" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.0684, 0.06841, 0.06844, 0.06814, 0.06818, 0.06818", \
-            "0.06713, 0.06715, 0.06714, 0.06787, 0.06786, 0.06786", \
-            "0.06915, 0.06916, 0.06916, 0.06923, 0.06924, 0.06925", \
-            "0.09613, 0.09662, 0.09739, 0.09796, 0.09821, 0.09829", \
-            "0.1428, 0.1433, 0.1443, 0.1456, 0.1466, 0.1469" \
+            "0.06831, 0.06841, 0.06844, 0.06814, 0.06818, 0.06818", \
+            "0.06712, 0.06715, 0.06714, 0.06787, 0.06786, 0.06786", \
+            "0.06915, 0.06915, 0.06916, 0.06923, 0.06924, 0.06925", \
+            "0.09613, 0.09659, 0.09739, 0.09796, 0.09821, 0.09829", \
+            "0.1427, 0.1432, 0.1443, 0.1456, 0.1466, 0.1469" \
           );
         }
       }

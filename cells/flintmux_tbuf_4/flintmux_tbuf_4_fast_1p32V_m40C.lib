@@ -231,7 +231,7 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
             "0.01103, 0.0119, 0.01264, 0.01309, 0.0126, 0.01255", \
             "0.01017, 0.01066, 0.01148, 0.01201, 0.01259, 0.01265", \
             "0.01795, 0.01821, 0.019, 0.01978, 0.02022, 0.02039", \
-            "0.06482, 0.06488, 0.06558, 0.06668, 0.06759, 0.06807", \
+            "0.06483, 0.06488, 0.06559, 0.0667, 0.06759, 0.06807", \
             "0.1307, 0.1307, 0.1312, 0.1323, 0.1335, 0.1343" \
           );
         }
@@ -240,10 +240,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02955, 0.0306, 0.03117, 0.03123, 0.031, 0.031", \
-            "0.02882, 0.02948, 0.03037, 0.0309, 0.03122, 0.03135", \
-            "0.03647, 0.03672, 0.03766, 0.03849, 0.03893, 0.03911", \
-            "0.08334, 0.0833, 0.08397, 0.08521, 0.08629, 0.08686", \
-            "0.1492, 0.1492, 0.1497, 0.1508, 0.1521, 0.1531" \
+            "0.02881, 0.02948, 0.03037, 0.0309, 0.03122, 0.03135", \
+            "0.03646, 0.03672, 0.03766, 0.03849, 0.03893, 0.03911", \
+            "0.0833, 0.0833, 0.08392, 0.08515, 0.08629, 0.08686", \
+            "0.149, 0.1491, 0.1497, 0.1506, 0.1521, 0.1531" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           values ( \
             "0.03366, 0.03368, 0.03368, 0.0334, 0.03307, 0.03304", \
             "0.03406, 0.03408, 0.03412, 0.0347, 0.03473, 0.03472", \
-            "0.04125, 0.04125, 0.04121, 0.04171, 0.04176, 0.04177", \
-            "0.0779, 0.0779, 0.07792, 0.07805, 0.078, 0.07799", \
-            "0.1292, 0.1292, 0.1292, 0.1292, 0.1292, 0.1292" \
+            "0.04125, 0.04123, 0.04121, 0.04171, 0.04176, 0.04177", \
+            "0.07788, 0.0779, 0.0779, 0.07805, 0.078, 0.07799", \
+            "0.1291, 0.1291, 0.1291, 0.1291, 0.1292, 0.1292" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -267,8 +267,8 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
             "0.03666, 0.03666, 0.0367, 0.03665, 0.0365, 0.03612", \
             "0.03731, 0.03731, 0.03732, 0.03766, 0.0374, 0.03741", \
             "0.04886, 0.04894, 0.04901, 0.04906, 0.04909, 0.04909", \
-            "0.1109, 0.1111, 0.1115, 0.1119, 0.1121, 0.1122", \
-            "0.1982, 0.1983, 0.1986, 0.199, 0.1994, 0.1996" \
+            "0.1109, 0.1111, 0.1115, 0.1118, 0.1121, 0.1122", \
+            "0.1982, 0.1981, 0.1985, 0.1989, 0.1994, 0.1996" \
           );
         }
       }

@@ -230,9 +230,9 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           values ( \
             "0.008051, 0.00861, 0.00902, 0.009097, 0.00878, 0.008777", \
             "0.006918, 0.007355, 0.007864, 0.008137, 0.008177, 0.008183", \
-            "0.00662, 0.006887, 0.007347, 0.00769, 0.007823, 0.007869", \
+            "0.00662, 0.006888, 0.007347, 0.00769, 0.007823, 0.007869", \
             "0.01167, 0.01168, 0.01204, 0.01247, 0.01276, 0.01291", \
-            "0.02159, 0.02134, 0.02157, 0.02206, 0.02247, 0.02268" \
+            "0.02159, 0.02135, 0.02157, 0.02206, 0.02247, 0.02268" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -243,7 +243,7 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
             "0.01835, 0.0189, 0.0193, 0.01944, 0.01947, 0.01948", \
             "0.01799, 0.01835, 0.01888, 0.01917, 0.01928, 0.01932", \
             "0.02299, 0.02289, 0.02327, 0.02377, 0.02407, 0.02421", \
-            "0.0332, 0.03275, 0.0328, 0.03335, 0.03383, 0.03407" \
+            "0.0332, 0.03273, 0.0328, 0.03335, 0.03383, 0.03407" \
           );
         }
       }
@@ -256,19 +256,19 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
             "0.02146, 0.02144, 0.02146, 0.02137, 0.02144, 0.02144", \
             "0.02083, 0.02083, 0.02078, 0.0208, 0.0208, 0.0208", \
             "0.02095, 0.02095, 0.021, 0.02098, 0.02099, 0.02099", \
-            "0.025, 0.025, 0.025, 0.025, 0.025, 0.02499", \
-            "0.03203, 0.03203, 0.03203, 0.03202, 0.03202, 0.03203" \
+            "0.025, 0.02499, 0.025, 0.025, 0.025, 0.02499", \
+            "0.03202, 0.03203, 0.03203, 0.03202, 0.03202, 0.03203" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0233, 0.0233, 0.02332, 0.02339, 0.0232, 0.0232", \
+            "0.02326, 0.0233, 0.02332, 0.02339, 0.0232, 0.0232", \
             "0.02263, 0.02264, 0.02271, 0.02285, 0.02285, 0.02285", \
             "0.02289, 0.02289, 0.02289, 0.02291, 0.02291, 0.02291", \
-            "0.02947, 0.02952, 0.02956, 0.02958, 0.02959, 0.02959", \
-            "0.04139, 0.04151, 0.04168, 0.0418, 0.04185, 0.04186" \
+            "0.02947, 0.02951, 0.02956, 0.02958, 0.02959, 0.02959", \
+            "0.04139, 0.0415, 0.04168, 0.0418, 0.04185, 0.04186" \
           );
         }
       }

@@ -232,7 +232,7 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
             "0.008155, 0.008649, 0.009324, 0.009802, 0.009894, 0.00992", \
             "0.009271, 0.009505, 0.01005, 0.01058, 0.01083, 0.01093", \
             "0.02515, 0.02505, 0.02555, 0.02626, 0.02677, 0.02704", \
-            "0.04979, 0.04952, 0.04979, 0.05058, 0.05131, 0.05172" \
+            "0.04979, 0.04953, 0.0498, 0.0506, 0.05131, 0.05172" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -243,7 +243,7 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
             "0.02286, 0.02353, 0.02416, 0.02446, 0.02452, 0.02456", \
             "0.0239, 0.02422, 0.0249, 0.02539, 0.0256, 0.02568", \
             "0.03998, 0.03976, 0.0402, 0.04107, 0.04167, 0.04196", \
-            "0.065, 0.06461, 0.06474, 0.06555, 0.06645, 0.06695" \
+            "0.065, 0.06455, 0.06473, 0.0655, 0.06645, 0.06695" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           values ( \
             "0.02709, 0.0271, 0.02716, 0.02675, 0.02695, 0.02695", \
             "0.02653, 0.02652, 0.0266, 0.02656, 0.02656, 0.02656", \
-            "0.02809, 0.02809, 0.02813, 0.02806, 0.02805, 0.02805", \
+            "0.02808, 0.02809, 0.02813, 0.02806, 0.02805, 0.02805", \
             "0.04035, 0.04035, 0.04036, 0.04037, 0.04035, 0.04035", \
-            "0.05858, 0.05858, 0.05859, 0.05857, 0.05857, 0.05857" \
+            "0.05855, 0.05857, 0.05857, 0.05857, 0.05857, 0.05857" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           values ( \
             "0.02946, 0.02945, 0.02946, 0.02942, 0.02913, 0.02913", \
             "0.02887, 0.02887, 0.02887, 0.0288, 0.029, 0.029", \
-            "0.0313, 0.0313, 0.03131, 0.03137, 0.03137, 0.03137", \
+            "0.0313, 0.03129, 0.03131, 0.03137, 0.03137, 0.03137", \
             "0.05183, 0.05198, 0.05218, 0.05232, 0.05237, 0.05239", \
-            "0.08322, 0.08336, 0.08367, 0.08397, 0.08416, 0.08423" \
+            "0.08322, 0.08332, 0.08365, 0.08393, 0.08416, 0.08423" \
           );
         }
       }

@@ -229,10 +229,10 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.006392, 0.006799, 0.007139, 0.007252, 0.007318, 0.00731", \
-            "0.006636, 0.006498, 0.006741, 0.007002, 0.00714, 0.007198", \
-            "0.01123, 0.009246, 0.007343, 0.007065, 0.007119, 0.00719", \
-            "0.03293, 0.0298, 0.02084, 0.01193, 0.009192, 0.008246", \
-            "0.06221, 0.05885, 0.04776, 0.02852, 0.01579, 0.01196" \
+            "0.006636, 0.006497, 0.006741, 0.007002, 0.00714, 0.007198", \
+            "0.01121, 0.009244, 0.007339, 0.007065, 0.007119, 0.00719", \
+            "0.03293, 0.0298, 0.02083, 0.01193, 0.009192, 0.008246", \
+            "0.06219, 0.05885, 0.04776, 0.02848, 0.01579, 0.01196" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -241,9 +241,9 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           values ( \
             "-0.001565, -0.00116, -0.0008608, -0.0007292, -0.0007207, -0.0007313", \
             "-0.00131, -0.001501, -0.001204, -0.0009187, -0.0007893, -0.0007416", \
-            "0.003295, 0.001584, -0.0006045, -0.0009068, -0.0008445, -0.0007877", \
-            "0.02436, 0.02174, 0.01415, 0.004735, 0.001139, 0.0002091", \
-            "0.0528, 0.04999, 0.04072, 0.02375, 0.008662, 0.003831" \
+            "0.003298, 0.001585, -0.000603, -0.0009068, -0.0008445, -0.0007877", \
+            "0.02436, 0.02174, 0.01416, 0.004735, 0.001139, 0.0002091", \
+            "0.0528, 0.04999, 0.04072, 0.02376, 0.008662, 0.003831" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           values ( \
             "0.01519, 0.01518, 0.01526, 0.01486, 0.01516, 0.01516", \
             "0.0156, 0.0156, 0.01557, 0.01561, 0.0156, 0.0156", \
-            "0.0196, 0.01927, 0.01914, 0.01915, 0.01915, 0.01915", \
-            "0.03856, 0.03868, 0.03701, 0.03615, 0.03608, 0.03606", \
-            "0.06274, 0.06411, 0.0639, 0.05999, 0.05929, 0.05921" \
+            "0.0196, 0.01926, 0.01914, 0.01915, 0.01915, 0.01915", \
+            "0.03855, 0.03866, 0.03701, 0.03615, 0.03608, 0.03606", \
+            "0.06267, 0.06405, 0.06386, 0.05999, 0.05929, 0.05921" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -267,8 +267,8 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
             "0.01184, 0.01183, 0.01183, 0.01184, 0.01171, 0.0117", \
             "0.01216, 0.01216, 0.01217, 0.01227, 0.01219, 0.01219", \
             "0.01543, 0.01545, 0.01546, 0.01547, 0.01548, 0.01548", \
-            "0.03191, 0.03192, 0.03196, 0.03201, 0.03202, 0.03202", \
-            "0.05457, 0.05458, 0.05459, 0.05464, 0.05467, 0.05469" \
+            "0.03189, 0.03191, 0.03195, 0.032, 0.03202, 0.03202", \
+            "0.05452, 0.05455, 0.05453, 0.05457, 0.05467, 0.05469" \
           );
         }
       }

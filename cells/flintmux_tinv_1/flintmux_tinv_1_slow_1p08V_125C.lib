@@ -230,9 +230,9 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           values ( \
             "0.004341, 0.004564, 0.004593, 0.004594, 0.004678, 0.004612", \
             "0.00402, 0.0042, 0.004441, 0.004546, 0.004587, 0.004603", \
-            "0.004138, 0.004089, 0.004234, 0.004424, 0.004538, 0.004588", \
+            "0.004137, 0.004089, 0.004234, 0.004424, 0.004538, 0.004588", \
             "0.006971, 0.005707, 0.004552, 0.004375, 0.004434, 0.004506", \
-            "0.01159, 0.009769, 0.00629, 0.004892, 0.004589, 0.004547" \
+            "0.01159, 0.009767, 0.00629, 0.004892, 0.004589, 0.004547" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -241,9 +241,9 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           values ( \
             "-0.0005764, -0.0003996, -0.0003242, -0.0002861, -0.0003064, -0.0003053", \
             "-0.0009228, -0.0007078, -0.0004582, -0.0003581, -0.0003244, -0.0003129", \
-            "-0.0007631, -0.0008354, -0.0006654, -0.0004784, -0.0003836, -0.000346", \
+            "-0.0007629, -0.0008354, -0.0006654, -0.0004784, -0.0003836, -0.000346", \
             "0.002116, 0.001065, -0.0002005, -0.0004817, -0.0004438, -0.0003914", \
-            "0.006585, 0.005101, 0.002037, 0.0002262, -0.0002199, -0.000302" \
+            "0.006586, 0.005102, 0.002037, 0.0002262, -0.0002199, -0.000302" \
           );
         }
       }
@@ -257,7 +257,7 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
             "0.009423, 0.009429, 0.009433, 0.009388, 0.009387, 0.009386", \
             "0.009573, 0.009569, 0.009571, 0.009571, 0.00957, 0.00957", \
             "0.01185, 0.01165, 0.01159, 0.01158, 0.01158, 0.01158", \
-            "0.01564, 0.01541, 0.01493, 0.01489, 0.01488, 0.01488" \
+            "0.01563, 0.01541, 0.01493, 0.01489, 0.01488, 0.01488" \
           );
         }
         fall_power (flintmux_power_5x6) {

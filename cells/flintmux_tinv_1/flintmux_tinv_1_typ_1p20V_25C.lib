@@ -229,10 +229,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.005279, 0.005611, 0.005801, 0.005746, 0.005871, 0.005887", \
-            "0.005021, 0.005164, 0.005482, 0.005673, 0.005762, 0.005798", \
+            "0.005019, 0.005164, 0.005482, 0.005673, 0.005762, 0.005798", \
             "0.006069, 0.005436, 0.005323, 0.0055, 0.005672, 0.00576", \
             "0.01408, 0.01183, 0.007589, 0.006106, 0.005791, 0.005756", \
-            "0.02531, 0.02269, 0.01535, 0.008711, 0.006878, 0.00629" \
+            "0.0253, 0.02268, 0.01535, 0.008704, 0.006878, 0.00629" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "-0.001004, -0.0007129, -0.0005639, -0.0004773, -0.000502, -0.0004966", \
-            "-0.001329, -0.001137, -0.0007929, -0.0005999, -0.000531, -0.000506", \
+            "-0.001328, -0.001137, -0.0007929, -0.0005999, -0.000531, -0.000506", \
             "-0.000159, -0.0008049, -0.0009701, -0.0007713, -0.0006277, -0.0005631", \
             "0.007564, 0.005727, 0.001883, -0.0001164, -0.0004702, -0.0005158", \
-            "0.01831, 0.01616, 0.01011, 0.003233, 0.0006922, 0.00004729" \
+            "0.01831, 0.01616, 0.01011, 0.003237, 0.0006922, 0.00004729" \
           );
         }
       }
@@ -256,8 +256,8 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
             "0.01219, 0.01219, 0.01229, 0.01174, 0.01174, 0.01174", \
             "0.01205, 0.01206, 0.01198, 0.01216, 0.01216, 0.01216", \
             "0.01298, 0.01294, 0.01294, 0.01298, 0.01298, 0.01298", \
-            "0.01969, 0.01937, 0.0188, 0.01875, 0.01874, 0.01874", \
-            "0.02897, 0.02901, 0.02761, 0.02713, 0.02709, 0.02708" \
+            "0.01969, 0.01937, 0.01879, 0.01875, 0.01874, 0.01874", \
+            "0.02897, 0.02901, 0.0276, 0.02713, 0.02709, 0.02708" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -268,7 +268,7 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
             "0.009407, 0.009408, 0.00945, 0.009599, 0.0096, 0.009601", \
             "0.01015, 0.01016, 0.01016, 0.01017, 0.01017, 0.01017", \
             "0.01565, 0.01566, 0.01569, 0.01571, 0.01571, 0.01571", \
-            "0.02378, 0.02379, 0.02381, 0.02384, 0.02386, 0.02386" \
+            "0.02377, 0.02378, 0.0238, 0.02383, 0.02386, 0.02386" \
           );
         }
       }

@@ -231,8 +231,8 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
             "0.05086, 0.05156, 0.05343, 0.05438, 0.05388, 0.05468", \
             "0.06199, 0.05416, 0.05286, 0.05363, 0.0541, 0.05431", \
             "0.1131, 0.08763, 0.065, 0.058, 0.0558, 0.05518", \
-            "0.3413, 0.2973, 0.1986, 0.1222, 0.08888, 0.07407", \
-            "0.6508, 0.6015, 0.4603, 0.2806, 0.1739, 0.1271" \
+            "0.3407, 0.2971, 0.198, 0.1222, 0.08888, 0.07407", \
+            "0.6488, 0.6, 0.4598, 0.2806, 0.1739, 0.1271" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -242,8 +242,8 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
             "-0.02203, -0.02294, -0.02151, -0.02085, -0.02068, -0.02069", \
             "-0.008049, -0.01861, -0.02153, -0.02088, -0.02064, -0.02056", \
             "0.0422, 0.0184, -0.00911, -0.01686, -0.01914, -0.01991", \
-            "0.2642, 0.2243, 0.131, 0.04548, 0.01031, -0.003258", \
-            "0.5674, 0.5221, 0.3925, 0.2125, 0.09099, 0.04362" \
+            "0.2645, 0.2244, 0.1313, 0.04548, 0.01031, -0.003258", \
+            "0.5681, 0.5226, 0.3926, 0.2125, 0.09099, 0.04362" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           values ( \
             "0.06444, 0.06437, 0.06441, 0.06511, 0.06436, 0.06435", \
             "0.06523, 0.06521, 0.06532, 0.06956, 0.06962, 0.06965", \
-            "0.073, 0.07293, 0.07315, 0.07231, 0.0723, 0.07229", \
-            "0.1122, 0.1122, 0.1122, 0.1109, 0.1108, 0.1108", \
-            "0.1672, 0.1671, 0.1672, 0.1663, 0.1661, 0.1661" \
+            "0.07296, 0.07293, 0.07315, 0.07231, 0.0723, 0.07229", \
+            "0.1122, 0.112, 0.1122, 0.1109, 0.1108, 0.1108", \
+            "0.167, 0.1669, 0.1671, 0.1663, 0.1661, 0.1661" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           values ( \
             "0.02281, 0.02285, 0.02287, 0.02305, 0.02298, 0.02323", \
             "0.02327, 0.02337, 0.02344, 0.02362, 0.02366, 0.02365", \
-            "0.03393, 0.03403, 0.03434, 0.03448, 0.03459, 0.03461", \
-            "0.09381, 0.09282, 0.09132, 0.09068, 0.09075, 0.09078", \
-            "0.17, 0.1697, 0.1688, 0.167, 0.1661, 0.166" \
+            "0.03392, 0.03403, 0.03434, 0.03448, 0.03459, 0.03461", \
+            "0.09376, 0.09282, 0.09132, 0.09068, 0.09075, 0.09078", \
+            "0.1698, 0.1696, 0.1686, 0.1668, 0.1661, 0.166" \
           );
         }
       }

@@ -232,7 +232,7 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
             "0.03134, 0.03173, 0.03302, 0.03368, 0.03399, 0.03405", \
             "0.03609, 0.03249, 0.03238, 0.03316, 0.03371, 0.03394", \
             "0.0663, 0.04953, 0.03768, 0.03456, 0.03392, 0.03393", \
-            "0.1106, 0.08654, 0.05396, 0.0415, 0.03693, 0.03537" \
+            "0.1106, 0.08654, 0.05396, 0.04138, 0.03693, 0.03537" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -243,7 +243,7 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
             "-0.01381, -0.01447, -0.01328, -0.0127, -0.01251, -0.01244", \
             "-0.006841, -0.01257, -0.01359, -0.01313, -0.01281, -0.01268", \
             "0.02434, 0.008756, -0.006187, -0.01073, -0.01196, -0.01229", \
-            "0.06735, 0.04656, 0.01381, -0.002215, -0.008099, -0.01024" \
+            "0.06735, 0.04656, 0.01381, -0.002149, -0.008099, -0.01024" \
           );
         }
       }
@@ -256,8 +256,8 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
             "0.04043, 0.04039, 0.0404, 0.03967, 0.03966, 0.03965", \
             "0.0399, 0.03988, 0.03977, 0.03952, 0.0395, 0.0395", \
             "0.04028, 0.04026, 0.04068, 0.04069, 0.04071, 0.0407", \
-            "0.04469, 0.04466, 0.0446, 0.0446, 0.0446, 0.04459", \
-            "0.05225, 0.05222, 0.05228, 0.05227, 0.05226, 0.05225" \
+            "0.04468, 0.04464, 0.0446, 0.0446, 0.0446, 0.04459", \
+            "0.05223, 0.05221, 0.05228, 0.05227, 0.05226, 0.05225" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -267,8 +267,8 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
             "0.01526, 0.01527, 0.01525, 0.01526, 0.01526, 0.01526", \
             "0.0145, 0.01453, 0.01452, 0.01453, 0.01453, 0.01453", \
             "0.01455, 0.01462, 0.01466, 0.01467, 0.01467, 0.01467", \
-            "0.02077, 0.02082, 0.02103, 0.02116, 0.02121, 0.02122", \
-            "0.03304, 0.03256, 0.03234, 0.0325, 0.03262, 0.03266" \
+            "0.02077, 0.02081, 0.02102, 0.02116, 0.02121, 0.02122", \
+            "0.03304, 0.03254, 0.03234, 0.0325, 0.03262, 0.03266" \
           );
         }
       }

@@ -229,10 +229,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03969, 0.04122, 0.04278, 0.04337, 0.04291, 0.04313", \
-            "0.04175, 0.0404, 0.04154, 0.04266, 0.04312, 0.0433", \
-            "0.0577, 0.0463, 0.04244, 0.04231, 0.04281, 0.04313", \
-            "0.1377, 0.1084, 0.06821, 0.05294, 0.04719, 0.04518", \
-            "0.2496, 0.2133, 0.1347, 0.08297, 0.06254, 0.05382" \
+            "0.04174, 0.04036, 0.04154, 0.04266, 0.04312, 0.0433", \
+            "0.05769, 0.0463, 0.04238, 0.04231, 0.04281, 0.04313", \
+            "0.1375, 0.1084, 0.06821, 0.05294, 0.04719, 0.04518", \
+            "0.2496, 0.2126, 0.1347, 0.08297, 0.06254, 0.05382" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "-0.0188, -0.01793, -0.01669, -0.01624, -0.01622, -0.01618", \
-            "-0.01459, -0.0183, -0.01753, -0.01654, -0.01625, -0.01614", \
-            "0.003216, -0.009715, -0.01614, -0.01665, -0.0165, -0.01639", \
-            "0.08019, 0.05454, 0.01286, -0.005725, -0.01178, -0.01394", \
-            "0.1877, 0.1557, 0.08355, 0.02591, 0.003277, -0.005479" \
+            "-0.01458, -0.01827, -0.01753, -0.01654, -0.01625, -0.01614", \
+            "0.003218, -0.009715, -0.0161, -0.01665, -0.0165, -0.01639", \
+            "0.0803, 0.05454, 0.01286, -0.005725, -0.01178, -0.01394", \
+            "0.1877, 0.156, 0.08355, 0.02591, 0.003277, -0.005479" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.05151, 0.05146, 0.05144, 0.05238, 0.05154, 0.05151", \
             "0.05118, 0.05115, 0.05143, 0.05165, 0.05166, 0.05166", \
-            "0.05304, 0.05303, 0.05236, 0.05279, 0.05278, 0.05169", \
-            "0.06591, 0.06587, 0.06564, 0.06619, 0.06617, 0.06617", \
-            "0.08539, 0.08536, 0.08524, 0.08539, 0.08535, 0.08533" \
+            "0.05303, 0.05303, 0.05236, 0.05279, 0.05278, 0.05169", \
+            "0.06588, 0.06587, 0.06564, 0.06619, 0.06617, 0.06617", \
+            "0.08533, 0.08533, 0.08521, 0.08539, 0.08535, 0.08533" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.01877, 0.0188, 0.01879, 0.0188, 0.01876, 0.01876", \
             "0.01804, 0.01811, 0.01814, 0.01851, 0.01852, 0.01853", \
-            "0.02006, 0.02022, 0.02032, 0.02037, 0.02038, 0.02039", \
+            "0.02005, 0.02022, 0.02032, 0.02037, 0.02038, 0.02039", \
             "0.04027, 0.03974, 0.0396, 0.03985, 0.03999, 0.04005", \
-            "0.07056, 0.06968, 0.06853, 0.06796, 0.06804, 0.06809" \
+            "0.07055, 0.06968, 0.06853, 0.06796, 0.06804, 0.06809" \
           );
         }
       }

@@ -230,9 +230,9 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           values ( \
             "0.01912, 0.02065, 0.02191, 0.02214, 0.0226, 0.02268", \
             "0.02149, 0.02006, 0.02065, 0.02151, 0.02197, 0.02218", \
-            "0.04225, 0.03325, 0.02381, 0.02216, 0.02208, 0.02222", \
-            "0.1337, 0.1208, 0.08328, 0.04398, 0.03165, 0.02726", \
-            "0.2565, 0.2429, 0.1974, 0.1166, 0.06059, 0.04374" \
+            "0.04225, 0.03324, 0.02379, 0.02216, 0.02208, 0.02222", \
+            "0.1337, 0.1208, 0.08323, 0.04398, 0.03165, 0.02726", \
+            "0.2564, 0.2429, 0.1969, 0.1164, 0.06059, 0.04374" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "-0.00588, -0.004304, -0.003205, -0.002818, -0.00267, -0.002741", \
-            "-0.003286, -0.005002, -0.004263, -0.003355, -0.002923, -0.002765", \
-            "0.0172, 0.009655, -0.0009002, -0.002853, -0.002898, -0.0028", \
-            "0.106, 0.09533, 0.06405, 0.02326, 0.006402, 0.001983", \
-            "0.2253, 0.214, 0.1766, 0.1065, 0.04052, 0.0183" \
+            "-0.003286, -0.005001, -0.004263, -0.003355, -0.002923, -0.002765", \
+            "0.0172, 0.009658, -0.0008944, -0.002853, -0.002898, -0.0028", \
+            "0.106, 0.09533, 0.06406, 0.02326, 0.006402, 0.001983", \
+            "0.2253, 0.214, 0.1767, 0.1066, 0.04052, 0.0183" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04226, 0.04228, 0.04219, 0.04158, 0.042, 0.04201", \
-            "0.04261, 0.04259, 0.04269, 0.04215, 0.04214, 0.04214", \
-            "0.04765, 0.04695, 0.04654, 0.04635, 0.04634, 0.04634", \
-            "0.07216, 0.07333, 0.06929, 0.06662, 0.06642, 0.06639", \
-            "0.1012, 0.1068, 0.1079, 0.09734, 0.09513, 0.0949" \
+            "0.0426, 0.04259, 0.04269, 0.04215, 0.04214, 0.04214", \
+            "0.04762, 0.04695, 0.04654, 0.04635, 0.04634, 0.04634", \
+            "0.0721, 0.07333, 0.06929, 0.06662, 0.06642, 0.06639", \
+            "0.1011, 0.1067, 0.1079, 0.09729, 0.09513, 0.0949" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03078, 0.03078, 0.0308, 0.03051, 0.03013, 0.03081", \
-            "0.03096, 0.03096, 0.03098, 0.03145, 0.03163, 0.03163", \
-            "0.03426, 0.03427, 0.03428, 0.03432, 0.03435, 0.03436", \
-            "0.05267, 0.05273, 0.05283, 0.0529, 0.05294, 0.05295", \
-            "0.07958, 0.07963, 0.07975, 0.07986, 0.07995, 0.08001" \
+            "0.03095, 0.03096, 0.03098, 0.03145, 0.03163, 0.03163", \
+            "0.03424, 0.03427, 0.03428, 0.03432, 0.03435, 0.03436", \
+            "0.05267, 0.05269, 0.05283, 0.05284, 0.05294, 0.05295", \
+            "0.07958, 0.07953, 0.07972, 0.07986, 0.07995, 0.08001" \
           );
         }
       }

@@ -232,7 +232,7 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
             "0.0117, 0.01231, 0.01318, 0.01356, 0.01372, 0.01376", \
             "0.01289, 0.01218, 0.01253, 0.01315, 0.01354, 0.01371", \
             "0.02649, 0.02047, 0.01436, 0.01326, 0.01329, 0.01348", \
-            "0.0467, 0.03882, 0.02271, 0.01578, 0.01417, 0.01381" \
+            "0.04668, 0.03881, 0.02271, 0.01578, 0.01417, 0.01381" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "-0.002499, -0.001715, -0.001468, -0.001409, -0.001462, -0.00146", \
-            "-0.003509, -0.002751, -0.001864, -0.001513, -0.001397, -0.001357", \
+            "-0.003508, -0.002751, -0.001864, -0.001513, -0.001397, -0.001357", \
             "-0.00203, -0.002866, -0.002487, -0.001885, -0.001574, -0.00145", \
             "0.01142, 0.006574, 0.0002065, -0.001522, -0.001618, -0.00152", \
-            "0.03088, 0.02457, 0.01088, 0.002018, -0.0003839, -0.000963" \
+            "0.03089, 0.02458, 0.01088, 0.002018, -0.0003839, -0.000963" \
           );
         }
       }
@@ -256,8 +256,8 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
             "0.02609, 0.02607, 0.02636, 0.02598, 0.02598, 0.02598", \
             "0.02569, 0.0257, 0.02594, 0.02561, 0.02561, 0.02561", \
             "0.02583, 0.02583, 0.02588, 0.02588, 0.02587, 0.02587", \
-            "0.02877, 0.02837, 0.0281, 0.02808, 0.02808, 0.02807", \
-            "0.03386, 0.03353, 0.03206, 0.0319, 0.03188, 0.03187" \
+            "0.02877, 0.02836, 0.02809, 0.02808, 0.02808, 0.02807", \
+            "0.03386, 0.03352, 0.03204, 0.0319, 0.03188, 0.03187" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -268,7 +268,7 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
             "0.01899, 0.01899, 0.01905, 0.01886, 0.01885, 0.01885", \
             "0.01905, 0.01905, 0.01906, 0.01913, 0.01913, 0.01913", \
             "0.02083, 0.02084, 0.02085, 0.02086, 0.02086, 0.02086", \
-            "0.02421, 0.02423, 0.02426, 0.02427, 0.02428, 0.02428" \
+            "0.0242, 0.02423, 0.02425, 0.02427, 0.02428, 0.02428" \
           );
         }
       }

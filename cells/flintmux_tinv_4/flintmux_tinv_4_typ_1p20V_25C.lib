@@ -232,7 +232,7 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
             "0.01508, 0.01542, 0.01648, 0.01715, 0.01748, 0.01761", \
             "0.02097, 0.0172, 0.01618, 0.01664, 0.01718, 0.01748", \
             "0.05595, 0.0463, 0.02697, 0.01977, 0.01808, 0.01772", \
-            "0.1037, 0.09288, 0.06174, 0.0316, 0.02314, 0.02032" \
+            "0.1037, 0.09286, 0.06174, 0.03157, 0.02314, 0.02032" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -243,7 +243,7 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
             "-0.004613, -0.004144, -0.002965, -0.00231, -0.002074, -0.001989", \
             "0.001627, -0.001861, -0.003313, -0.00279, -0.00235, -0.002148", \
             "0.0351, 0.02736, 0.01046, 0.0007014, -0.001275, -0.001697", \
-            "0.08072, 0.07193, 0.04677, 0.01642, 0.004252, 0.001062" \
+            "0.08073, 0.07194, 0.04677, 0.01643, 0.004252, 0.001062" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           values ( \
             "0.03357, 0.03358, 0.03357, 0.03307, 0.03329, 0.03328", \
             "0.03324, 0.03323, 0.03344, 0.033, 0.03299, 0.03298", \
-            "0.03438, 0.03428, 0.03422, 0.03434, 0.03434, 0.03434", \
-            "0.04328, 0.04267, 0.04096, 0.04079, 0.04076, 0.04075", \
-            "0.05562, 0.05609, 0.05269, 0.05099, 0.05087, 0.05084" \
+            "0.03438, 0.03426, 0.03422, 0.03434, 0.03434, 0.03434", \
+            "0.04327, 0.04267, 0.04096, 0.04079, 0.04076, 0.04075", \
+            "0.0556, 0.05605, 0.05269, 0.05099, 0.05087, 0.05084" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -267,8 +267,8 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
             "0.0246, 0.02459, 0.02456, 0.02423, 0.02406, 0.02406", \
             "0.02425, 0.02425, 0.02429, 0.02421, 0.02422, 0.02422", \
             "0.02498, 0.02498, 0.02498, 0.02502, 0.02501, 0.02501", \
-            "0.03068, 0.03071, 0.03075, 0.03076, 0.03077, 0.03077", \
-            "0.03999, 0.04003, 0.0401, 0.04016, 0.04019, 0.04019" \
+            "0.03066, 0.0307, 0.03074, 0.03076, 0.03077, 0.03077", \
+            "0.03999, 0.04001, 0.0401, 0.04016, 0.04019, 0.04019" \
           );
         }
       }

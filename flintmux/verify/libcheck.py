@@ -167,7 +167,9 @@ class LibView:
 
     @staticmethod
     def read(path: Path) -> "LibView":
-        text = Path(path).read_text()
+        if not Path(path).is_file():
+            raise FlowError(f"{path}: no such Liberty file (a committed one: cells/<cell>/<cell>_<corner>.lib)")
+        text = Path(path).read_text(errors="replace")
         lib = libread.parse(text)
         cells = lib.sub("cell")
         if len(cells) != 1:
