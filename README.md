@@ -379,6 +379,7 @@ regenerated library, byte for byte; a swap of two tables, or a factor, that move
 by more than the tolerance (e.g. cell_rise and cell_fall of a cell whose two edges are within 10 %
 of each other) passes, as it changes what a timer reads by less than that; `lib/flintmux_<corner>.lib`
 is checked through its cells (each cell group must equal its checked per-cell file byte for byte).
+
 **Input waveform (issue 15): an active driver, the kit's convention.** The kit characterized
 `sg13g2_stdcell` "with 'buf_1' active driver setting for all input pins" (its
 `doc/ReleaseNotes.txt`, Rev0.1.0). Ours: the switching input pin is driven by the output stage
