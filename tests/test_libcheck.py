@@ -128,6 +128,18 @@ def test_damaged_liberty_delay_is_caught(committed):
     assert not got.ok, f"the check passed a halved delay: {got}"
 
 
+def test_swapped_sense_is_caught(committed):
+    """A timing_sense swapped (the A -> Y arc of an inverting cell written positive_unate)."""
+    text = TINV.read_text()
+    k = text.index('related_pin : "A";')
+    j = text.index("timing_sense : negative_unate;", k)
+    bad = LIBCHECK / "copies" / "sense" / TINV.name
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text[:j] + "timing_sense : positive_unate;" + text[j + len("timing_sense : negative_unate;"):])
+    got = entry(check(bad), "pin(Y)/timing[A,combinational]/timing_sense")
+    assert not got.ok, f"the check passed a swapped sense: {got}"
+
+
 # ---------------------------------------------- the gate at its edges (26) ----
 RISE = "pin(Y)/timing[A,combinational]/cell_rise["
 
