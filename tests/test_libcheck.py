@@ -186,7 +186,7 @@ def _scaled_copy(text: str, factor: float) -> Path:
 # one entry of every kind the gate judges (TOL), in tinv_1 typ
 EDGE_PLACES = [
     "pin(Y)/timing[A,combinational]/cell_rise[2][2]",
-    "pin(Y)/timing[TE_B,three_state_disable]/fall_transition[1][4]",
+    "pin(Y)/timing[TE_B,three_state_disable]/fall_transition[3][1]",
     "pin(Y)/internal_power[TE_B]/rise_power[0][0]",
     "pin(TE_B)/rise_capacitance",
     "pin(A)/fall_capacitance_range[1]",

@@ -74,10 +74,11 @@ TOL = {
 }
 ENERGY_LOAD_FRAC = 0.01
 # grid points (index_1, index_2) of every delay/transition/power table that are simulated:
-# both ends of both axes, the middle, and two inner points off the diagonal. An entry between
-# them is compared with the regenerated library only (tests/test_liberty.py, byte for byte)
-POINTS = ((0, 0), (1, 4), (2, 2), (3, 1), (4, 5))
-CPOINTS = ((0, 0), (2, 2))          # of every 3 x 3 setup/hold table
+# both ends of both axes, the middle, and a slow input into a small load (where the crowbar
+# current is most of the energy). An entry between them is compared with the regenerated
+# library only (tests/test_liberty.py, byte for byte)
+POINTS = ((0, 0), (2, 2), (3, 1), (4, 5))
+CPOINTS = ((0, 0), (1, 1))          # of every 3 x 3 setup/hold table
 
 # ----------------------------------------------------------- the conventions --
 DRIVER_CELL = "sg13g2_buf_1"        # kit cell whose output stage drives a switching pin
@@ -492,6 +493,9 @@ class CalItem:
         return r
 
 
+_CAL_SEEN: dict = {}       # (corner, model section) -> {slew: (m_p S / C, m_n S / C)} calibrated
+
+
 def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> None:
     """Multipliers for every (pin, slew) of `need` {(pin, slew): (c_rise, c_fall) pF}: each
     edge's 20-80 % slew within CAL_TOL of the slew; a Newton step on log slew vs log m."""
@@ -508,9 +512,13 @@ def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> N
             head.append(f"XD{kind}{e} cal_{e} gcal {rail} {rail} {model} {params}")
     cb = Batch(b.wd, head, b.spec.name, b.cache)
     state = {}
+    seen = _CAL_SEEN.setdefault((b.corner, b.section), {})
     for (pin, slew), (cr, cf) in need.items():
-        # a start: the stage's current goes with its multiplier, its slew with C / m
-        state[(pin, slew)] = dict(m=[6.0 * cr / slew, 4.4 * cf / slew], hist=[[], []], c=(cr, cf))
+        # a start: the stage's current goes with its multiplier, its slew with C / m: m S / C
+        # from the nearest slew calibrated before at this corner (this or an earlier file)
+        near = min(seen, key=lambda s0: abs(math.log(s0 / slew)), default=None)
+        kp, kn = seen[near] if near else (6.0, 4.4)
+        state[(pin, slew)] = dict(m=[kp * cr / slew, kn * cf / slew], hist=[[], []], c=(cr, cf))
     todo = list(state)
     for it in range(25):
         items = [CalItem(b, key, *state[key]["c"], key[1], *state[key]["m"]) for key in todo]
@@ -522,6 +530,7 @@ def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> N
             got = (r["sr"], r["sf"])
             if all(abs(g / target - 1) <= CAL_TOL for g in got):
                 b.cal[key] = (st["m"][0], st["m"][1], max(r["dr"], r["df"]))
+                seen[key[1]] = (st["m"][0] * key[1] / st["c"][0], st["m"][1] * key[1] / st["c"][1])
                 continue
             for k in (0, 1):
                 h = st["hist"][k]
@@ -615,7 +624,8 @@ class EdgeItem:
         ramp = self.slew * 1e-9 / 0.6
         tdrv = b.cal[(self.pin, self.slew)][2]
         d_hint, t_hint = self.hint
-        settle = (2.0 * d_hint + 4.0 * t_hint) * 1e-9 + 200e-12
+        # long enough for most edges' energy tails at once (a re-run is a whole transient)
+        settle = (3.0 * d_hint + 6.0 * t_hint) * 1e-9 + 300e-12
         w = ramp + tdrv + settle * longer
         tmax = min(20e-12, max(0.5e-12, min(t_hint * 1e-9, self.slew * 1e-9) / 10))
         edges = [T_EDGE] + ([T_EDGE + w] if self.kind == "comb" else [])

@@ -358,10 +358,11 @@ simulates it with ngspice decks of its own (it imports nothing of `flintmux.char
 it re-implements are the ones this section states, with its own driver calibration and its own
 pin capacitances), then compares what a timer reads: `cell_rise`, `cell_fall`, `rise_transition`,
 `fall_transition` of every timing group (unconditional: the worst side state; `when`: its own)
-and every `internal_power` table at five grid points of the table's own axes (`POINTS`: both ends
-of both axes, the middle and two off-diagonal points), each `timing_sense` against the cell's
-function, every input's `capacitance`, `rise_`/`fall_capacitance` and their ranges, passive pin
-energies, cell and per-state leakage, and each setup/hold table of both data edges at two points by
+and every `internal_power` table at four grid points of the table's own axes (`POINTS`: both ends
+of both axes, the middle, and a slow input into a small load), each `timing_sense` against the
+cell's function, every input's `capacitance`, `rise_`/`fall_capacitance` and their ranges, passive
+pin energies, cell and per-state leakage, and each setup/hold table of both data edges at two
+points (`CPOINTS`: the fastest slews and the middle ones) by
 bracketing: the data edge placed at the entry + its tolerance must be captured, at the entry - its
 tolerance lost. Tolerance (`libcheck.TOL`): 10 % of the simulated value (the statement of work's
 "within 10 %"), with an absolute floor for values near zero (delays 1 ps, capacitances 0.1 fF,
