@@ -119,3 +119,28 @@ slews are mostly the clock ramp, the driver's delay and the preamble edge, all s
 that follows the expected output edge); (b) setup/hold trials (3 a point inside a table, 6-8
 on its first row and column when no other latch's table seeds it); (c) characterize the
 three corners of one cell in one ngspice process (the deck and extraction are shared).
+
+## Issues 24-26 at 346ed42 (the same way: fresh clone, `taskset -c 0,1 .ci/run`)
+
+setup 26 s, build 13 s, check 3315 s, **total 3354 s (55.9 min)**, 1368 passed, 0 failed. New in
+this run: `tests/test_libcheck.py` and its background process (`python -m flintmux.verify.libcheck
+--committed`, every committed per-cell Liberty file against its own simulation: 1516 s of job time
+on one worker beside the tests; the c-lib-entries swapped setup/hold file 185 s, the setup bracket
+edge case 84 s in the test process), and the characterizer's energies settled per edge (issue 24:
+the background characterization 6554 s of job time on two workers). A run of 769848d, with the check
+at five table points and setup/hold at the slowest slews, took 3640 s (60.7 min); four points, the
+middle setup/hold slews, longer first windows and a calibration seeded across files brought it under
+the statement of work's 60 min. The 30 min goal is not met (row in reports/unmet.toml).
+
+| s | ten slowest (pytest --durations) |
+|---|---|
+| 495.5 | setup test_transmitter.py::test_eye_point[typ] |
+| 313.5 | setup test_block.py::test_flow_routes |
+| 184.7 | call test_libcheck.py::test_faulty_entry_rejected[edge_swapped_constraints...] |
+| 171.5 | setup test_transmitter.py::test_assembly |
+| 146.6 | setup test_eye.py::test_sermux_beats_kitref[flintmux_sermux_1-typ] |
+| 108.1 | call test_driver.py::test_gate_contact_fault_caught_by_impedance |
+| 95.0 | setup test_padstack.py::test_stack_drc_zero |
+| 83.8 | call test_libcheck.py::test_setup_hold_bracket_bites_at_its_limit |
+| 71.1 | setup test_damage.py::test_spacing_cut_caught_by_drc[flintmux_dly2_1] |
+| 67.7 | setup test_slices.py::test_slice_drc_catches_a_spacing_cut[flintmux_tieslice_1_m1cut] |
