@@ -80,6 +80,7 @@ from flintmux.tools import timeout_for
 
 from flintmux.conditions import CONSTRAINT_SLEWS, CORNERS, LOADS_X1, PDK_NAME, SLEWS
 from flintmux.logic import Expr, sdf_cond, when_expr
+from flintmux.verify.kit import canonical_netlist
 
 R_ENABLE = 10e6          # ohm, holds a Z output at the opposite rail before enable
 R_FORCE = 1.0            # ohm: holds the output at VDD/2 while a driver is disabled
@@ -339,81 +340,6 @@ def kit_ngspice() -> Path:
     if not (d / "models/cornerMOSlv.lib").is_file():
         raise FlowError(f"kit ngspice models not found under {d}; set PDK_ROOT")
     return d
-
-
-def canonical_netlist(text: str) -> str:
-    """Magic writes the same devices and capacitors in a different order (and numbering)
-    from run to run; sort every subckt's element lines by their connections and values and
-    renumber them, so the simulated circuit, and the .lib, are the same bytes every time."""
-    lines = []
-    for raw in text.splitlines():
-        st = raw.strip()
-        if not st or st.startswith("*"):
-            continue
-        if st.startswith("+") and lines:
-            lines[-1] += " " + st[1:].strip()
-        else:
-            lines.append(st)
-    blocks, top, cur = [], [], None
-    for ln in lines:
-        low = ln.lower()
-        if low.startswith(".subckt"):
-            cur = [ln, []]
-        elif low.startswith(".ends") and cur is not None:
-            blocks.append(cur)
-            cur = None
-        elif cur is not None:
-            cur[1].append(ln)
-        elif low != ".end":
-            top.append(ln)
-    out = list(top)
-    for head, body in sorted(blocks, key=lambda b: b[0].split()[1].lower()):
-        keyed = []
-        for ln in body:
-            tok = ln.split()
-            prefix = tok[0][:1].upper()
-            rest = tok[1:]
-            if prefix in "CR" and len(rest) >= 3:
-                rest = sorted(rest[:2]) + rest[2:]          # two-terminal: node order is free
-            elif prefix == "X" and len(rest) >= 5 and rest[4].lower().startswith("sg13_") \
-                    and rest[0] > rest[2]:
-                # MOSFET drain/source are interchangeable (symmetric PSP model): swap the
-                # pair, with their area/perimeter parameters
-                rest = [rest[2], rest[1], rest[0]] + rest[3:]
-                swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-                rest = rest[:5] + [swap.get(t.split("=")[0].lower(), t.split("=")[0]) + "=" + t.split("=", 1)[1]
-                                   if "=" in t else t for t in rest[5:]]
-            if prefix == "X":
-                rest = [t for t in rest if "=" not in t] + sorted(t for t in rest if "=" in t)
-            keyed.append((prefix, " ".join(rest)))
-        keyed.sort()
-        keyed = _merge_parallel(keyed)
-        count: dict[str, int] = {}
-        out.append(head)
-        for prefix, rest in keyed:
-            k = count.get(prefix, 0)
-            count[prefix] = k + 1
-            out.append(f"{prefix}{k} {rest}")
-        out.append(".ends")
-    return "\n".join(out) + "\n"
-
-
-def _merge_parallel(keyed: list[tuple[str, str]]) -> list[tuple[str, str]]:
-    """Identical MOSFETs on the same four nets (the fingers of one wide device, each drawn
-    and extracted separately) become one instance with the model's multiplier m=N (the kit's
-    sg13_lv_* pass m to PSP's `mult`, an exact parallel combination): flintmux_tinv_16 has 62
-    devices in 10 such groups, and the simulation time goes with the device count."""
-    out: list[tuple[str, str]] = []
-    for (prefix, rest), grp in itertools.groupby(keyed):
-        n = len(list(grp))
-        tok = rest.split()
-        if n > 1 and prefix == "X" and len(tok) > 4 and tok[4].lower().startswith("sg13_") \
-                and not any(t.lower().startswith("m=") for t in tok[5:]):
-            params = sorted(tok[5:] + [f"m={n}"])
-            out.append((prefix, " ".join(tok[:5] + params)))
-        else:
-            out += [(prefix, rest)] * n
-    return out
 
 
 def driver_stage(d: str, gate: str, out: str) -> list[str]:

@@ -133,14 +133,15 @@ def model_lines(mode: str, corner: str) -> list[str]:
 
 def netlist_digest(dut: Path) -> str:
     """The first 16 hex digits of the SHA-256 of a simulated netlist (the Characterizer's
-    canonical dut.spice: the same bytes for the same layout, core.canonical_netlist), kept
+    canonical dut.spice: the same bytes for the same layout, flintmux.verify.kit.canonical_netlist), kept
     with each run so a check can tell a run of an older layout."""
     return hashlib.sha256(dut.read_bytes()).hexdigest()[:16]
 
 
 def current_digest(spec, root: Path) -> str:
     """The digest of `spec`'s netlist as its generator draws it now (extracted under `root`)."""
-    from flintmux.char.core import canonical_netlist, prepare
+    from flintmux.char.core import prepare
+    from flintmux.verify.kit import canonical_netlist
     from flintmux.verify.funcsim import rewrite_spice
     text, _ = rewrite_spice(prepare(spec, root.resolve()).read_text())
     return hashlib.sha256(canonical_netlist(text).encode()).hexdigest()[:16]

@@ -42,6 +42,7 @@ what had not settled), one for each round of the driver calibration.
 from __future__ import annotations
 
 import argparse
+import functools
 import hashlib
 import itertools
 import json
@@ -59,6 +60,7 @@ from flintmux.conditions import CORNERS, PDK_NAME
 from flintmux.errors import FlowError
 from flintmux.logic import Expr
 from flintmux.tools import run, timeout_for
+from flintmux.verify.kit import canonical_netlist
 from flintmux.views import libread
 
 # ---------------------------------------------------------------- tolerances --
@@ -234,44 +236,12 @@ def driver_devices() -> list[tuple[str, str, str]]:
     return out
 
 
-def merge_fingers(text: str) -> str:
-    """Identical MOSFET lines (the fingers of one device, extracted one by one: same nets, model
-    and parameters) as one instance with m=N, which PSP takes as an exact parallel combination;
-    the simulation time goes with the device count."""
-    out, seen = [], {}
-    for ln in text.replace("\n+", " ").splitlines():
-        tok = ln.split()
-        if len(tok) > 5 and tok[0][0] in "Xx" and tok[5].lower().startswith("sg13_") \
-                and not any(t.lower().startswith("m=") for t in tok[6:]):
-            key = " ".join(tok[1:5] + [tok[5]] + sorted(tok[6:]))
-            if key in seen:
-                seen[key][1] += 1
-                continue
-            seen[key] = [len(out), 1]
-        out.append(ln)
-    for key, (k, n) in seen.items():
-        if n > 1:
-            out[k] += f" m={n}"
-    return "\n".join(out) + "\n"
-
-
-def _canonical(netlist: str) -> str:
-    """A netlist's elements without their instance names, sorted: Magic numbers and orders the
-    same extraction differently from run to run."""
-    lines = []
-    for ln in netlist.splitlines():
-        tok = ln.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        lines.append(" ".join(tok[1:]) if tok[0][0] in "XxCcRr" else " ".join(tok))
-    return "\n".join(sorted(lines))
-
-
 class Batch:
     """One ngspice -b run: a deck and a .control list of jobs; each job's .meas names carry
     its own prefix, so one output holds them all. A job whose deck head, included netlists
     and commands are the same as an earlier one's (this or another process: build/libcheck/
-    cache/) is not simulated again: a Liberty copy that differs in one table re-simulates only
+    cache/) is not simulated again (netlists compared as flintmux.verify.kit.canonical_netlist
+    writes them): a Liberty copy that differs in one table re-simulates only
     what that table's windows change."""
 
     def __init__(self, workdir: Path, head: list[str], what: str, cache: Path | None = None):
@@ -280,7 +250,7 @@ class Batch:
         h = hashlib.sha256("\n".join(head).encode())
         for m in re.finditer(r"^\.include '([^']+)'", "\n".join(head), re.M):
             f = Path(m.group(1)) if Path(m.group(1)).is_absolute() else workdir / m.group(1)
-            h.update(_canonical(f.read_text()).encode())
+            h.update(canonical_netlist(f.read_text()).encode())
         self.fingerprint = h.hexdigest()
         self.simulated = 0
 
@@ -342,7 +312,9 @@ class Bench:
         gds = build_cell(spec, self.wd / "gds")
         net = extract(spec.name, gds, self.wd / "ext")
         text, _ = rewrite_spice(net.read_text())
-        (self.wd / "dut.spice").write_text(merge_fingers(text))
+        # devices sorted, fingers merged (m=N): the same circuit for the same layout, and
+        # simulation time goes with the device count
+        (self.wd / "dut.spice").write_text(canonical_netlist(text))
         self.ports = subckt_ports(text, spec.name)
         kit = _kit()
         (self.wd / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
@@ -355,7 +327,6 @@ class Bench:
         self.batch = Batch(self.wd, self._head(kit), spec.name, self.cache)
         self.transients = 0
         self.cal: dict[tuple[str, float], tuple[float, float, float]] = {}
-        self.rounds = 0
 
     # -- the deck ----------------------------------------------------------------
     def _head(self, kit: Path) -> list[str]:
@@ -442,7 +413,6 @@ class Bench:
             jobs = []
             for n, it in enumerate(todo):
                 jobs.append((f"j{n}", it.build(longer)))
-            self.rounds += 1
             bt = batch or self.batch
             before = bt.simulated
             vals = bt.run(jobs, f"{tag}{k}")
@@ -889,13 +859,13 @@ def check_arcs(b: Bench, view: LibView, entries: list) -> None:
     calibrate(b, {k: b.cap_means[k[0]] for k in need})
     res = b.solve(list(items.values()), "arc")
 
-    def sim_of(out, pin, kind, sides, i, j, tag):
+    def sim_of(out, pin, kind, sides, i, j):
         r = [res[("edge", out, pin, tuple(sorted(s.items())), kind, slews[i], loads[j])] for s in sides]
         return r
 
     for out, g, kind, pin, w, sides, place in plan:
         for i, j in POINTS:
-            rs = sim_of(out, pin, kind, sides, i, j, None)
+            rs = sim_of(out, pin, kind, sides, i, j)
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 tabs = g.sub(name)
                 edge = "rise" if "rise" in name else "fall"
@@ -933,7 +903,7 @@ def check_arcs(b: Bench, view: LibView, entries: list) -> None:
                 continue
             for i, j in POINTS:
                 try:
-                    rs = sim_of(out, pin, kind, sides, i, j, None)
+                    rs = sim_of(out, pin, kind, sides, i, j)
                 except KeyError:
                     entries.append(Verdict(place, False, "no timing group of this pin to simulate with"))
                     break
@@ -952,6 +922,11 @@ def check_arcs(b: Bench, view: LibView, entries: list) -> None:
                     entries.append(Entry(f"{place}/{name}[{i}][{j}]", "energy", rows[i][j], sum(vals) / len(vals), floor))
 
 
+def _tag(path: Path) -> str:
+    """A work folder name per file: files of one cell and corner are checked side by side."""
+    return hashlib.sha256(str(Path(path).resolve()).encode()).hexdigest()[:8]
+
+
 def check_file(path: Path, root: Path | None = None) -> Report:
     """Every entry of the one-cell Liberty file `path` against this module's simulation of the
     cell (see the module docstring). Raises FlowError when the file or the cell is unusable."""
@@ -962,8 +937,7 @@ def check_file(path: Path, root: Path | None = None) -> Report:
     spec = CELLS.get(view.cell.name)
     if spec is None:
         raise FlowError(f"{path}: cell {view.cell.name} is not a flintmux cell (flintmux/layout/library.py)")
-    tag = hashlib.sha256(str(path.resolve()).encode()).hexdigest()[:8]
-    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), tag)
+    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), _tag(path))
     rep = Report(str(path), spec.name, view.corner)
     b.cap_means = check_caps(b, view, rep.entries) if b.ins else {}
     if spec.sequential:
@@ -1027,6 +1001,33 @@ class ClkItem:
                 return None
             res[(tt, "rise" if val else "fall")] = (r[f"d{k}"] * 1e9, r[f"t{k}"] * 1e9, e * 1e12)
         return res
+
+
+def _ref_items(b: Bench, view: LibView, groups, slews, cslew: float, load: float) -> list:
+    """The setup/hold trials' reference: clock to output with the data static (far from the
+    clock edge), at the trials' clock slew and load; windows sized from the nearest delay axis
+    point's values."""
+    k = min(range(len(slews)), key=lambda n: abs(slews[n] - cslew))
+    hint = max((_hint(view, g, k, 0) for g in groups), default=(0.3, 0.1))
+    return [ClkItem(b, a, cslew, load, hint) for a in (0, 1)]
+
+
+def _trial_hint(view: LibView, groups, slews, cslew_max: float) -> float:
+    """Clock to output (ns) at the slowest constraint clock slew (the delay axis point at or
+    above it): the trials' windows."""
+    k = next((n for n, x in enumerate(slews) if x >= cslew_max), len(slews) - 1)
+    return max((_hint(view, g, k, 0)[0] for g in groups), default=0.6)
+
+
+def _constraint_tol(val: float) -> float:
+    """The bracket half-width of a setup/hold entry (ns)."""
+    return max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+
+
+def _captured(r: tuple, d_ref: float) -> bool:
+    """A trial passes: the output took the value with a clock-to-output delay at most PUSHOUT
+    above the reference, and stayed there."""
+    return r[1] is not None and r[2] and r[1] <= (1 + PUSHOUT) * d_ref
 
 
 def _reference(res: dict, kind: str, e: str, dd: str, cslew: float, load: float) -> float:
@@ -1099,8 +1100,7 @@ class TrialItem:
         cmds = b._static({**({other: 1 - cap} if other else {}), ck: int(c0 > 0), pin: 1 - new}, b.loads0, {})
         cmds += b._drive(ck, self.cslew, [(T_EDGE, v - c0), (tc, c0)], c0)
         cmds += b._drive(pin, self.dslew, [(td, new * v)], (1 - new) * v)
-        ced = "RISE" if c0 == 0 else "FALL"                 # the measured edge goes back to c0
-        ced = "FALL" if c0 == 0 else "RISE"
+        ced = "FALL" if c0 == 0 else "RISE"                 # the measured edge goes back to c0
         od, ddir = ("RISE" if cap else "FALL"), ("RISE" if new else "FALL")
         cmds += [f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                  f"meas tran @P_d TRIG v(in_{ck.lower()}) VAL={0.5 * v:g} TD={tc - 1e-12:.6g} {ced}=1 "
@@ -1203,12 +1203,7 @@ def check_sequential(b: Bench, view: LibView, entries: list) -> None:
     for _, e, _, _, _, (i1, i2, _) in cons:
         for i, j in CPOINTS:
             need |= {(q[e], i1[i]), (ck, i2[j])}
-            # the trials' reference: clock to output with the data far away, at this clock
-            # slew and the smallest load (a clock item: its data are static)
-            k = min(range(len(slews)), key=lambda n: abs(slews[n] - i2[j]))
-            hint = max((_hint(view, g, k, 0) for g in groups), default=(0.3, 0.1))
-            for a in (0, 1):
-                it = ClkItem(b, a, i2[j], loads[0], hint)
+            for it in _ref_items(b, view, groups, slews, i2[j], loads[0]):
                 items.setdefault(it.key, it)
     calibrate(b, {k: b.cap_means[k[0]] for k in need})
     res = b.solve(list(items.values()), "clk")
@@ -1244,26 +1239,22 @@ def check_sequential(b: Bench, view: LibView, entries: list) -> None:
                 entries.append(Entry(f"pin({out})/internal_power[{ck}]/{name}[{i}][{j}]", "energy", rows[i][j],
                                      sum(sims) / len(sims), floor))
     # setup / hold: bracket the table value by +- its tolerance
-    # clock to output at the slowest constraint clock slew (the delay axis point at or above it)
-    k = next((n for n, x in enumerate(slews) if x >= max(c[5][1][-1] for c in cons)), len(slews) - 1) if cons else 0
-    d_hint = max((_hint(view, g, k, 0)[0] for g in groups), default=0.6)
+    d_hint = _trial_hint(view, groups, slews, max((c[5][1][-1] for c in cons), default=0.0))
     asks = []
     for d, e, kind, tt, dd, (i1, i2, rows) in cons:
         for i, j in CPOINTS:
             val = rows[i][j]
-            tol = max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+            tol = _constraint_tol(val)
             for x in (val + tol - PLACE, val - tol + PLACE):      # inset: placed within PLACE
                 asks.append((kind, e, dd, i1[i], i2[j], round(x, 6)))
     got = _trials(b, sorted(set(asks)), d_hint)
     for d, e, kind, tt, dd, (i1, i2, rows) in cons:
         for i, j in CPOINTS:
             val = rows[i][j]
-            tol = max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+            tol = _constraint_tol(val)
             d_ref = _reference(res, kind, e, dd, i2[j], loads[0])
             place = f"pin({d})/timing[{ck},{tt}]/{dd}_constraint[{i}][{j}]"
-
-            def passes(r):
-                return r[1] is not None and r[2] and r[1] <= (1 + PUSHOUT) * d_ref
+            passes = functools.partial(_captured, d_ref=d_ref)
             hi = got[(kind, e, dd, i1[i], i2[j], round(val + tol - PLACE, 6))]
             lo = got[(kind, e, dd, i1[i], i2[j], round(val - tol + PLACE, 6))]
             if not (val - tol - 1e-6 <= lo[0] and hi[0] <= val + tol + 1e-6):
@@ -1293,8 +1284,7 @@ def constraint_limit(path: Path, place: str, res: float = 0.0005, root: Path | N
     path = Path(path)
     view = LibView.read(path)
     spec = CELLS[view.cell.name]
-    tag = hashlib.sha256(str(path.resolve()).encode()).hexdigest()[:8]
-    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), tag + "L")
+    b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), _tag(path) + "L")
     b.cap_means = check_caps(b, view, [])
     slews, loads = _axes(view)
     b.loads0 = loads[0]
@@ -1303,18 +1293,14 @@ def constraint_limit(path: Path, place: str, res: float = 0.0005, root: Path | N
     i1, i2, rows = view.table(g.sub(f"{dd}_constraint")[0])
     calibrate(b, {(d, i1[i]): b.cap_means[d], (ck, i2[j]): b.cap_means[ck]})
     groups = view.cell.sub("pin", spec.outputs[0])[0].sub("timing")
-    k = next((n for n, x in enumerate(slews) if x >= i2[-1]), len(slews) - 1)
-    d_hint = max(_hint(view, x, k, 0)[0] for x in groups)
-    kk = min(range(len(slews)), key=lambda n: abs(slews[n] - i2[j]))
-    hint = max(_hint(view, x, kk, 0) for x in groups)
-    clk = [ClkItem(b, a, i2[j], loads[0], hint) for a in (0, 1)]
-    d_ref = _reference(b.solve(clk, "clk"), kind, e, dd, i2[j], loads[0])
+    d_hint = _trial_hint(view, groups, slews, i2[-1])
+    d_ref = _reference(b.solve(_ref_items(b, view, groups, slews, i2[j], loads[0]), "clk"), kind, e, dd, i2[j], loads[0])
 
     def passes(x):
-        r = _trials(b, [(kind, e, dd, i1[i], i2[j], round(x, 6))], d_hint)[(kind, e, dd, i1[i], i2[j], round(x, 6))]
-        return r[1] is not None and r[2] and r[1] <= (1 + PUSHOUT) * d_ref
+        ask = (kind, e, dd, i1[i], i2[j], round(x, 6))
+        return _captured(_trials(b, [ask], d_hint)[ask], d_ref)
     val = rows[i][j]
-    tol = max(TOL["constraint"][0] * abs(val), TOL["constraint"][1])
+    tol = _constraint_tol(val)
     lo, hi = val - 3 * tol, val + 3 * tol
     if passes(lo) or not passes(hi):
         raise FlowError(f"{path} {place}: the limit is not within {val:.4g} +- {3 * tol:.4g} ns")
