@@ -2,6 +2,7 @@
 every tolerance gate shown to bite just past its limit and not just inside, on both sides)."""
 from __future__ import annotations
 
+import re
 from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 
 
@@ -27,3 +28,15 @@ def edge_values(ref: float, edge: float, step: Decimal) -> tuple[Decimal, Decima
     if abs(float(inside) - edge) < float(step) / 10:
         inside -= sign * step
     return past, inside
+
+
+def scaled_cell_rise(text: str, factor: float) -> str:
+    """A Liberty text with every value of the first A -> Y cell_rise table (the first timing
+    group related to A) times `factor`, printed as the writer prints: how shared case
+    c-gate-edges made its files, applied to today's file."""
+    from flintmux.views import liberty
+    t0 = text.index('related_pin : "A";')
+    v0 = text.index("values (", text.index("cell_rise (", t0)) + len("values (")
+    v1 = text.index(");", v0)
+    body = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: liberty.fmt(float(m.group(0)) * factor), text[v0:v1])
+    return text[:v0] + body + text[v1:]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from edges import edge_values, sig_step
+from edges import edge_values, scaled_cell_rise, sig_step
 from flintmux.char import compare
 from flintmux.layout.build import BUILD
 from flintmux.layout.template import ROOT
@@ -78,7 +78,7 @@ def test_gate_edge_files_get_the_readme_verdicts():
     wrong = []
     for f in files:
         factor = f.name.split("__")[0][1:]
-        for label, text in ((f.name, f.read_text()), (f"today x{factor}", _scale_table(today, float(factor)))):
+        for label, text in ((f.name, f.read_text()), (f"today x{factor}", scaled_cell_rise(today, float(factor)))):
             diffs = _run(_copy_with(text, f"edge_{factor}_{label[:5]}"))
             bad = [d for d in diffs if not d.ok]
             in_table = [d for d in bad if table in d.place]
@@ -90,15 +90,6 @@ def test_gate_edge_files_get_the_readme_verdicts():
                 wrong.append(f"{label}: a value outside A -> Y cell_rise failed: "
                              f"{[d.place for d in bad if table not in d.place][:3]}")
     assert not wrong, "\n".join(wrong)
-
-
-def _scale_table(text: str, factor: float) -> str:
-    """`text` with every value of the first A -> Y cell_rise table times `factor` (4 digits)."""
-    t0 = text.index('related_pin : "A";')
-    v0 = text.index("values (", text.index("cell_rise (", t0)) + len("values (")
-    v1 = text.index(");", v0)
-    body = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda m: liberty.fmt(float(m.group(0)) * factor), text[v0:v1])
-    return text[:v0] + body + text[v1:]
 
 
 # ----------------------------------------------------------------- each bound, both sides (issue 26)

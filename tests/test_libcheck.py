@@ -19,6 +19,7 @@ from pathlib import Path
 import pytest
 
 from conftest import LIBCHECK, LIBCHECK_LOG, LIBCHECK_REPORT, record, start_libcheck
+from edges import scaled_cell_rise
 from flintmux.conditions import CORNERS
 from flintmux.layout.library import CELLS
 from flintmux.layout.template import ROOT
@@ -169,17 +170,10 @@ def test_gate_edges_case(factor, committed):
 
 
 def _scaled_copy(text: str, factor: float) -> Path:
-    """Today's tinv_1 typ file with every value of its A -> Y cell_rise table times `factor`,
-    as the case's files were made."""
-    t0 = text.index('related_pin : "A";')
-    k = text.index("cell_rise (", t0)
-    v0 = text.index("values (", k)
-    v1 = text.index(");", v0)
-    body = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                  lambda m: liberty.fmt(float(m.group(0)) * factor), text[v0 + len("values ("):v1])
+    """Today's tinv_1 typ file scaled as the case's files were made (edges.scaled_cell_rise)."""
     out = LIBCHECK / "copies" / f"today_x{factor}" / TINV.name
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text[:v0 + len("values (")] + body + text[v1:])
+    out.write_text(scaled_cell_rise(text, factor))
     return out
 
 
