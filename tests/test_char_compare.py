@@ -33,8 +33,8 @@ def _copy_with(text: str, tag: str):
     return root
 
 
-def _run(root):
-    return compare.compare(root, ROOT, [CELL], [CORNER])
+def _run(root, ref: Path = ROOT):
+    return compare.compare(root, ref, [CELL], [CORNER])
 
 
 def test_equal_set_passes():
@@ -65,11 +65,12 @@ def _edge_verdicts() -> dict[str, bool]:
 
 
 def test_gate_edge_files_get_the_readme_verdicts():
-    """Each file (A -> Y cell_rise scaled) in place of the committed one: the verdict its README
-    gives on that table. The files were scaled from the library of 419ffc3, whose internal
-    energies were re-measured since (issue 24), so a value outside the table may differ from
-    today's; the same factor applied to today's file gives the verdict for the whole file, every
-    failing value in that table."""
+    """Each file (A -> Y cell_rise scaled) against the file it was made from: the verdict its
+    README gives on that table. The files were scaled from the library of 419ffc3, whose
+    energies (issue 24) and slow-slew delays (issue 29) were re-measured since, so the reference
+    is the case's own base (its table divided back by the factor, printed as the writer prints:
+    419ffc3's table); the same factor applied to today's file against today's gives the verdict
+    for the whole file, every failing value in that table."""
     verdicts = _edge_verdicts()
     files = sorted(EDGES.glob(f"x*__{CELL}_{CORNER}.lib"))
     assert sorted(f.name.split("__")[0][1:] for f in files) == sorted(verdicts)
@@ -78,8 +79,10 @@ def test_gate_edge_files_get_the_readme_verdicts():
     wrong = []
     for f in files:
         factor = f.name.split("__")[0][1:]
-        for label, text in ((f.name, f.read_text()), (f"today x{factor}", scaled_cell_rise(today, float(factor)))):
-            diffs = _run(_copy_with(text, f"edge_{factor}_{label[:5]}"))
+        case = f.read_text()
+        base = _copy_with(scaled_cell_rise(case, 1 / float(factor)), f"base_{factor}")
+        for label, text, ref in ((f.name, case, base), (f"today x{factor}", scaled_cell_rise(today, float(factor)), ROOT)):
+            diffs = _run(_copy_with(text, f"edge_{factor}_{label[:5]}"), ref)
             bad = [d for d in diffs if not d.ok]
             in_table = [d for d in bad if table in d.place]
             named = ", ".join(f"{d.place.rsplit('/', 1)[-1]} {d.ref} -> {d.new} ({d.err:.2f} x allowed)" for d in in_table)

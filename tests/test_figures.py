@@ -166,11 +166,13 @@ def in_context_x16_split():
 
 
 def in_context_x16_rows():
-    """reports/liberty_in_context.md: tinv_16 behind inv_4 (rise / fall) and tbuf_16's worst |error|."""
+    """reports/liberty_in_context.md: tinv_16 behind inv_1 (fall), behind inv_4 (rise / fall) and
+    tbuf_16's worst |error|."""
     rows, _ = in_context.read_report()
-    t = {r["arc"]: r["err"] for r in rows if r["cell"] == "flintmux_tinv_16" and r["driver"] == "sg13g2_inv_4"}
+    t = {(r["driver"], r["arc"]): r["err"] for r in rows if r["cell"] == "flintmux_tinv_16"}
     b = max(abs(r["err"]) for r in rows if r["cell"] == "flintmux_tbuf_16")
-    return f"{t['cell_rise'] * 100:+.1f}", f"{t['cell_fall'] * 100:+.1f}", f"{b * 100:.1f}"
+    return (f"{t[('sg13g2_inv_1', 'cell_fall')] * 100:.1f}", f"{t[('sg13g2_inv_4', 'cell_rise')] * 100:+.1f}",
+            f"{t[('sg13g2_inv_4', 'cell_fall')] * 100:+.1f}", f"{b * 100:.1f}")
 
 
 def peer(cell: str) -> Callable[[], tuple[str, ...]]:
@@ -290,7 +292,7 @@ QUOTES = [
           row=r"area x delay"),
     Quote(UNMET, rf"neither an ideal ramp \({N} %\) nor this driver \({N} %\)", in_context_x16_split,
           row=r"^x16 Liberty error in context"),
-    Quote(UNMET, rf"behind inv_1, rise and fall; {N} / {N} % behind inv_4; tbuf_16 {N} %", in_context_x16_rows,
+    Quote(UNMET, rf"behind inv_1, rise; fall {N} %; {N} / {N} % behind inv_4; tbuf_16 {N} %", in_context_x16_rows,
           row=r"^x16 Liberty error in context"),
     Quote(UNMET, rf"area x delay {N} / {N} of the best kit einvn", peer("flintmux_tinv_16"),
           row=r"^x16 Liberty error in context"),
@@ -365,5 +367,8 @@ def test_in_context_report_is_caught_when_the_liberty_changes(tmp_path):
     bad = in_context.stale(liberty_root=tmp_path)
     assert bad and all("flintmux_tinv_16" in b for b in bad), bad
     rep = tmp_path / "report.md"
-    rep.write_text(in_context.REPORT.read_text().replace("- ours: error -0.8 %", "- ours: error -0.9 %"))
+    text = in_context.REPORT.read_text()
+    changed = re.sub(r"- ours: error (-?\d+\.\d) %", lambda m: f"- ours: error {float(m.group(1)) - 0.1:.1f} %", text)
+    assert changed != text
+    rep.write_text(changed)
     assert [b for b in in_context.stale(rep) if b.startswith("summary lines")]

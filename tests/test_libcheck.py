@@ -20,6 +20,7 @@ import pytest
 
 from conftest import LIBCHECK, LIBCHECK_LOG, LIBCHECK_REPORT, record, start_libcheck
 from edges import scaled_cell_rise
+from flintmux.char import compare
 from flintmux.conditions import CORNERS
 from flintmux.layout.library import CELLS
 from flintmux.layout.template import ROOT
@@ -151,14 +152,20 @@ def test_gate_edges_case(factor, committed):
     gate fails 1.12 and 0.88 (every checked point of that table) and passes the others.
 
     The case files were scaled from the library of 419ffc3; since then its internal energies
-    were re-measured (issue 24: the characterizer's static-current correction), so the files'
-    other entries are judged too but the case's verdict is the scaled table's. The same factor
-    on today's committed file must give that verdict for the whole file."""
+    were re-measured (issue 24) and its slow-slew delays too (issue 29: the input driver's net),
+    so the case's verdict applies to the checked points whose unscaled value is still today's
+    within the characterization's own 1 % (flintmux.char.compare TOL: the fastest slew); the
+    same factor on today's committed file must give that verdict at every point, and for the
+    whole file."""
     want = GATE_CASES[factor]
     rep = check(FIX / "c-gate-edges" / f"x{factor}__flintmux_tinv_1_typ_1p20V_25C.lib")
     rise = [e for e in rep.entries if e.place.startswith(RISE)]
     assert len(rise) == len(libcheck.POINTS)
-    assert all(e.ok == want for e in rise), f"x{factor}: {[str(e) for e in rise if e.ok != want]}"
+    now = {e.place: e.lib for e in check(TINV).entries if e.place.startswith(RISE)}
+    rel, ab = compare.TOL["timing"]
+    same = [e for e in rise if abs(e.lib / factor - now[e.place]) <= max(rel * abs(now[e.place]), ab)]
+    assert same, f"x{factor}: no checked point of the case file has today's value unscaled"
+    assert all(e.ok == want for e in same), f"x{factor}: {[str(e) for e in same if e.ok != want]}"
     today = TINV.read_text()
     scaled = _scaled_copy(today, factor)
     rep = check(scaled)
@@ -221,6 +228,40 @@ def test_setup_hold_bracket_bites_at_its_limit(committed):
         v = value_for(edge_at, upper)
         got = entry(check(write_copy(SERMUX, place, v, f"c{edge_at:.5f}{upper}")), place)
         assert got.ok == want, f"{place} = {v:.5f} ns (limit {lim:.5f} ns): {got}"
+
+
+# -------------------------------------------- setup at the slowest clock (29) -
+def slow_clock_entries() -> dict[Path, dict[str, float]]:
+    """Shared case c-setup-slow-clock (tests/fixtures/c-setup-slow-clock/README.md): the setup
+    entries of main cf1f0ac that a kit inverter and its net on CK showed 55-150 ps optimistic,
+    {committed file: {libcheck place: the case's value}} (clock slew index 2, data index 0)."""
+    text = (FIX / "c-setup-slow-clock" / "README.md").read_text()
+    at = re.search(r"index \[(\d)\]\[(\d)\]", text).groups()
+    out: dict[Path, dict[str, float]] = {}
+    for m in re.finditer(r"^\| (sermux_\d) (\w+), (D\d) ((?:setup|hold)_(?:rising|falling)) (rise|fall)_constraint "
+                         r"\| (-?[0-9.]+) ns \|", text, re.M):
+        cell, corner, pin, tt, dd, val = m.groups()
+        path = liberty.cell_lib_path(ROOT, f"flintmux_{cell}", next(c for c in CORNERS if c.startswith(corner)))
+        out.setdefault(path, {})[f"pin({pin})/timing[CK,{tt}]/{dd}_constraint[{at[0]}][{at[1]}]"] = float(val)
+    assert sum(len(v) for v in out.values()) == 5, out
+    return out
+
+
+def test_setup_at_slow_clock_case(committed):
+    """Shared case c-setup-slow-clock: today's serialiser files with the case's five entries put
+    back are rejected at exactly those entries (the clock behind a kit-sized driver and its net,
+    libcheck.M_MIN), and today's entries there pass (they are checked: libcheck.CPOINTS)."""
+    for path, places in slow_clock_entries().items():
+        bad = path
+        for place, val in places.items():
+            bad = write_copy(bad, place, val, f"slowclk_{path.stem}")
+        rep = check(bad)
+        today = {e["place"]: e for e in committed[str(path.resolve())]["entries"]}
+        for place in places:
+            assert not entry(rep, place).ok, f"{path.name}: the case's {place} passed: {entry(rep, place)}"
+            assert place in today and today[place]["ok"], f"{path.name}: today's {place}: {today.get(place)}"
+        stray = [str(e) for e in rep.failures if e.place not in places]
+        assert not stray, f"{path.name}: other entries failed: {stray[:3]}"
 
 
 # ----------------------------------------------------------------- helpers ---

@@ -62,12 +62,13 @@ def checked_arc(spec):
     return None
 
 
-def driver_sizes(cell: str, pin: str, slew: float, corner: str) -> tuple[float, float]:
-    """The input driver's device multipliers (pull-up, pull-down) that the characterization
-    calibrated for `pin` at `slew` (its raw json, written beside the regenerated Liberty)."""
+def driver_sizes(cell: str, pin: str, slew: float, corner: str) -> tuple[float, float, float]:
+    """The input driver's device multipliers (pull-up, pull-down) and net capacitor (pF) that
+    the characterization calibrated for `pin` at `slew` (its raw json, written beside the
+    regenerated Liberty)."""
     r = json.loads((char.char_root() / cell / f"{corner}.json").read_text())
-    mp, mn, _ = r["driver"]["per_pin"][pin][f"{slew:g}"]
-    return mp, mn
+    mp, mn, _, net = r["driver"]["per_pin"][pin][f"{slew:g}"]
+    return mp, mn, net * 1e12
 
 
 def driven_pin(tag: str, node: str, points: list[tuple[float, float]], sizes) -> list[str]:
@@ -75,7 +76,7 @@ def driven_pin(tag: str, node: str, points: list[tuple[float, float]], sizes) ->
     `points` (ns, V) are the levels the pin is driven to; the stage's gate takes the inverse."""
     vdd_of = max(v for _, v in points)
     pwl = " ".join(f"{t:.6f}n {vdd_of - v:g}" for t, v in points)
-    mp, mn = sizes
+    mp, mn = sizes[:2]
     lines = [f"Vg{tag} g{tag} 0 PWL({pwl})"]
     for ln in char.driver_stage(tag, f"g{tag}", node):
         lines.append(ln + f" m={mp if ln.split()[0].endswith('P') else mn:.6g}")
@@ -282,8 +283,9 @@ def test_opensta_times_sequential_cell(name):
 @pytest.mark.parametrize("name", [PILOT, "flintmux_tinv_16"] + SEQ[:1])
 def test_input_driver_makes_the_index_slew(name, regen):
     """The Liberty's input convention, re-simulated on its own: the driver stage with the
-    multipliers the characterization calibrated (json), its gate a ramp of slew/0.6, into a
-    capacitor of the pin's rise (fall) capacitance as the regenerated Liberty states it, makes
+    multipliers the characterization calibrated (json; never below the kit's stage, M_MIN,
+    a slower slew from a net capacitor), its gate a ramp of slew/0.6, into a capacitor of the
+    pin's rise (fall) capacitance as the regenerated Liberty states it plus that net, makes
     a 20-80 % rising (falling) slew within 1 % of every index slew, for every input pin
     (one ngspice -b deck per slew, steps of slew/50)."""
     from flintmux.views import libread
@@ -308,8 +310,13 @@ def test_input_driver_makes_the_index_slew(name, regen):
             for e, pts in (("r", [(0, 0), (0.02, 0), (0.02 + ramp, vdd)]),
                            ("f", [(0, vdd), (0.02, vdd), (0.02 + ramp, 0)])):
                 tag = f"{pin}{e}".lower()
-                lines += driven_pin(tag, f"o{tag}", pts, driver_sizes(name, pin, s, TYP))
-                lines.append(f"C{tag} o{tag} 0 {cap[e]}p")
+                sizes = driver_sizes(name, pin, s, TYP)
+                # never weaker than the kit's stage (char.M_MIN): a slower slew is its net's
+                if sizes[2] > 0 and abs(max(sizes[:2]) / char.M_MIN - 1) > 0.05 or max(sizes[:2]) < 0.95 * char.M_MIN:
+                    bad.append(f"{pin}{e} at {s} ns: multipliers {sizes[:2]}, net {sizes[2]:.4g} pF: "
+                               f"the driver is not the kit's stage (x{char.M_MIN:g}) with a net")
+                lines += driven_pin(tag, f"o{tag}", pts, sizes)
+                lines.append(f"C{tag} o{tag} 0 {cap[e] + sizes[2]:.6g}p")
                 a, b, d = (0.2, 0.8, "RISE") if e == "r" else (0.8, 0.2, "FALL")
                 meas.append(f".meas tran s{tag} TRIG v(o{tag}) VAL={a * vdd} {d}=1 "
                             f"TARG v(o{tag}) VAL={b * vdd} {d}=1")

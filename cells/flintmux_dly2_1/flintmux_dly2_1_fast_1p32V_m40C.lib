@@ -75,10 +75,10 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1692, 0.1848, 0.2249, 0.3044, 0.4645, 0.7271", \
-            "0.1945, 0.2102, 0.2507, 0.3311, 0.4918, 0.7543", \
-            "0.2576, 0.2742, 0.3166, 0.3996, 0.563, 0.8265", \
-            "0.2831, 0.3033, 0.3552, 0.4476, 0.6191, 0.8894", \
-            "0.2388, 0.2615, 0.3229, 0.4271, 0.6077, 0.8853" \
+            "0.1925, 0.2082, 0.2485, 0.3283, 0.4894, 0.7519", \
+            "0.242, 0.2587, 0.3013, 0.3837, 0.5468, 0.8103", \
+            "0.2928, 0.3125, 0.3624, 0.4524, 0.62, 0.8866", \
+            "0.2786, 0.3004, 0.3575, 0.4555, 0.6287, 0.8992" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -86,10 +86,10 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03121, 0.04347, 0.08152, 0.1784, 0.4039, 0.7865", \
-            "0.03224, 0.04459, 0.08295, 0.1801, 0.4045, 0.7868", \
-            "0.03889, 0.05095, 0.08919, 0.1859, 0.4091, 0.7886", \
-            "0.07446, 0.08515, 0.1206, 0.2114, 0.4302, 0.8063", \
-            "0.1091, 0.1198, 0.1567, 0.2425, 0.4552, 0.828" \
+            "0.03189, 0.04416, 0.08236, 0.1794, 0.4043, 0.7867", \
+            "0.03827, 0.05044, 0.08856, 0.1844, 0.4081, 0.7884", \
+            "0.06591, 0.07678, 0.1125, 0.2033, 0.4206, 0.7988", \
+            "0.0938, 0.1042, 0.1395, 0.2252, 0.4372, 0.8111" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2561, 0.2763, 0.325, 0.4114, 0.5601, 0.7854", \
-            "0.2775, 0.2966, 0.3455, 0.4327, 0.5835, 0.8097", \
-            "0.3651, 0.3844, 0.434, 0.5232, 0.6787, 0.9088", \
-            "0.6366, 0.657, 0.7114, 0.8088, 0.975, 1.218", \
-            "0.9365, 0.9587, 1.019, 1.127, 1.307, 1.565" \
+            "0.2784, 0.2976, 0.3464, 0.4331, 0.5828, 0.8083", \
+            "0.3665, 0.3864, 0.4372, 0.5267, 0.6794, 0.9062", \
+            "0.6126, 0.6332, 0.688, 0.7861, 0.9493, 1.185", \
+            "0.872, 0.8937, 0.9523, 1.056, 1.227, 1.469" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04821, 0.06111, 0.09845, 0.1786, 0.3505, 0.6445", \
-            "0.04958, 0.06236, 0.1001, 0.1815, 0.3538, 0.6465", \
-            "0.05561, 0.0679, 0.1057, 0.1886, 0.363, 0.6544", \
-            "0.0865, 0.09662, 0.1321, 0.2149, 0.3924, 0.6885", \
-            "0.1201, 0.1295, 0.1639, 0.2468, 0.4282, 0.7274" \
+            "0.04858, 0.06147, 0.09892, 0.1797, 0.3514, 0.6451", \
+            "0.0552, 0.06794, 0.1057, 0.1861, 0.3565, 0.648", \
+            "0.08177, 0.09223, 0.1289, 0.2108, 0.3818, 0.672", \
+            "0.1093, 0.1184, 0.1525, 0.2332, 0.4027, 0.6898" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0008645, -0.0009778, -0.0007237, 0.0000437, -0.0001942, -0.0002432", \
-            "-0.001813, -0.001987, -0.001835, -0.001355, -0.001035, -0.001038", \
-            "-0.002004, -0.002414, -0.002554, -0.002382, -0.00211, -0.00201", \
-            "0.003627, 0.002302, 0.001004, 0.0005286, 0.0004476, 0.0004976", \
-            "0.01219, 0.01035, 0.00781, 0.006585, 0.00608, 0.005952" \
+            "-0.0008646, -0.0009778, -0.0007237, 0.0000437, -0.0001942, -0.0002432", \
+            "-0.001854, -0.002026, -0.001901, -0.001426, -0.001131, -0.001137", \
+            "-0.002117, -0.002503, -0.002599, -0.002398, -0.002021, -0.001933", \
+            "0.001816, 0.0006419, -0.0003698, -0.0006825, -0.000677, -0.0006046", \
+            "0.007925, 0.006211, 0.004176, 0.003319, 0.002997, 0.002944" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02548, 0.02478, 0.0244, 0.02435, 0.02489, 0.02463", \
-            "0.02473, 0.024, 0.02356, 0.02375, 0.02386, 0.02385", \
-            "0.02497, 0.02407, 0.02335, 0.02336, 0.02351, 0.02358", \
-            "0.03062, 0.02908, 0.02714, 0.02648, 0.02641, 0.02648", \
-            "0.03947, 0.03756, 0.03443, 0.03288, 0.03245, 0.03239" \
+            "0.02548, 0.02478, 0.0244, 0.02435, 0.02489, 0.02474", \
+            "0.02465, 0.02393, 0.02349, 0.02374, 0.02388, 0.02389", \
+            "0.02501, 0.0241, 0.02337, 0.02338, 0.02354, 0.02361", \
+            "0.02986, 0.02835, 0.02656, 0.02596, 0.02587, 0.02591", \
+            "0.03649, 0.0346, 0.03177, 0.03048, 0.03013, 0.03004" \
           );
         }
       }

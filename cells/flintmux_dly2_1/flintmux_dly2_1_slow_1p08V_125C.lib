@@ -75,10 +75,10 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.4452, 0.4876, 0.5915, 0.792, 1.191, 1.84", \
-            "0.4697, 0.5127, 0.6175, 0.8191, 1.218, 1.867", \
-            "0.5538, 0.5978, 0.7049, 0.9092, 1.31, 1.96", \
-            "0.8014, 0.8516, 0.971, 1.189, 1.601, 2.256", \
-            "0.9423, 1, 1.136, 1.371, 1.796, 2.461" \
+            "0.4688, 0.5118, 0.6164, 0.8176, 1.216, 1.866", \
+            "0.5521, 0.5958, 0.7015, 0.9035, 1.303, 1.953", \
+            "0.7704, 0.8209, 0.9402, 1.156, 1.565, 2.219", \
+            "0.905, 0.9619, 1.095, 1.324, 1.741, 2.401" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -86,10 +86,10 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08743, 0.1182, 0.211, 0.444, 0.9853, 1.907", \
-            "0.08904, 0.1199, 0.2131, 0.4455, 0.986, 1.907", \
-            "0.09309, 0.1243, 0.2187, 0.4511, 0.9887, 1.908", \
-            "0.1251, 0.156, 0.2497, 0.48, 1.011, 1.92", \
-            "0.1774, 0.2066, 0.297, 0.5201, 1.044, 1.947" \
+            "0.08863, 0.1195, 0.2126, 0.4451, 0.9859, 1.907", \
+            "0.09156, 0.1221, 0.2151, 0.4471, 0.9866, 1.907", \
+            "0.1246, 0.1553, 0.2474, 0.4748, 1.006, 1.919", \
+            "0.1666, 0.196, 0.2855, 0.5058, 1.029, 1.938" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.5713, 0.6193, 0.7334, 0.9344, 1.293, 1.851", \
-            "0.5918, 0.64, 0.7548, 0.9573, 1.318, 1.875", \
-            "0.6826, 0.7308, 0.8466, 1.052, 1.417, 1.976", \
-            "1.056, 1.108, 1.232, 1.449, 1.831, 2.406", \
-            "1.437, 1.494, 1.629, 1.861, 2.259, 2.851" \
+            "0.5913, 0.6394, 0.7541, 0.9563, 1.316, 1.874", \
+            "0.6861, 0.7343, 0.8492, 1.051, 1.411, 1.969", \
+            "1.049, 1.102, 1.228, 1.444, 1.817, 2.381", \
+            "1.396, 1.453, 1.589, 1.819, 2.208, 2.786" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1092, 0.1399, 0.2242, 0.4118, 0.8283, 1.548", \
-            "0.1107, 0.1416, 0.227, 0.4149, 0.8307, 1.549", \
-            "0.1143, 0.1452, 0.2319, 0.4235, 0.8385, 1.554", \
-            "0.1449, 0.1746, 0.2614, 0.4567, 0.8777, 1.586", \
-            "0.1933, 0.2208, 0.3044, 0.4975, 0.9216, 1.636" \
+            "0.1105, 0.1412, 0.2263, 0.4144, 0.8301, 1.549", \
+            "0.1112, 0.1419, 0.2266, 0.4151, 0.8306, 1.549", \
+            "0.142, 0.1725, 0.2579, 0.445, 0.8544, 1.563", \
+            "0.1836, 0.2117, 0.2963, 0.4842, 0.8929, 1.598" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.00006901, 0.0002218, 0.0002936, 0.000214, 0.0005719, 0.0005686", \
-            "-0.0004607, -0.0004399, -0.0002348, 0.0001489, 0.0003341, 0.0003383", \
-            "-0.001073, -0.001072, -0.0009275, -0.000686, -0.0005111, -0.0004713", \
-            "-0.001182, -0.001317, -0.00133, -0.001218, -0.00108, -0.0009881", \
-            "-0.0001343, -0.0004837, -0.0006875, -0.0006849, -0.0005966, -0.0005092" \
+            "-0.00006902, 0.0002218, 0.0002936, 0.000214, 0.0005719, 0.0005686", \
+            "-0.0004752, -0.0004528, -0.0002493, 0.0001216, 0.000306, 0.0003102", \
+            "-0.0011, -0.001098, -0.0009565, -0.0007148, -0.0005414, -0.0005015", \
+            "-0.001225, -0.001358, -0.001362, -0.001239, -0.001097, -0.001009", \
+            "-0.0004546, -0.0007656, -0.0009252, -0.0008915, -0.0007953, -0.0007089" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01498, 0.0149, 0.01483, 0.01572, 0.01547, 0.01542", \
-            "0.01468, 0.0146, 0.01471, 0.01493, 0.01508, 0.01508", \
-            "0.01426, 0.01417, 0.01425, 0.0145, 0.01464, 0.01466", \
-            "0.01444, 0.01421, 0.01412, 0.01423, 0.01437, 0.01445", \
-            "0.01558, 0.01515, 0.01483, 0.01481, 0.01492, 0.01501" \
+            "0.01498, 0.01484, 0.01483, 0.01566, 0.01547, 0.01542", \
+            "0.01467, 0.01459, 0.0147, 0.01493, 0.0151, 0.0151", \
+            "0.01421, 0.01413, 0.01422, 0.01446, 0.0146, 0.01463", \
+            "0.01443, 0.01421, 0.01412, 0.01422, 0.01436, 0.01444", \
+            "0.0154, 0.015, 0.01472, 0.0147, 0.01481, 0.0149" \
           );
         }
       }

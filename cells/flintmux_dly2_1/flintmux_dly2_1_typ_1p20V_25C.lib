@@ -75,10 +75,10 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2553, 0.2803, 0.3428, 0.4671, 0.7196, 1.133", \
-            "0.2821, 0.3074, 0.3706, 0.4959, 0.7485, 1.162", \
-            "0.3623, 0.3885, 0.4538, 0.5818, 0.8366, 1.251", \
-            "0.5017, 0.5336, 0.6105, 0.7498, 1.014, 1.435", \
-            "0.508, 0.5452, 0.6357, 0.7878, 1.061, 1.487" \
+            "0.2807, 0.3059, 0.3687, 0.4935, 0.7462, 1.16", \
+            "0.3529, 0.3794, 0.4446, 0.5716, 0.8255, 1.24", \
+            "0.4776, 0.5088, 0.5839, 0.7201, 0.9805, 1.4", \
+            "0.5228, 0.5585, 0.6438, 0.7899, 1.055, 1.476" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -86,10 +86,10 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04912, 0.06815, 0.1271, 0.2782, 0.6306, 1.228", \
-            "0.05033, 0.06943, 0.1289, 0.2803, 0.6313, 1.228", \
-            "0.05544, 0.07462, 0.1345, 0.2856, 0.6344, 1.229", \
-            "0.09297, 0.1105, 0.1669, 0.3125, 0.6561, 1.244", \
-            "0.1357, 0.1535, 0.2078, 0.3453, 0.6807, 1.265" \
+            "0.04981, 0.06883, 0.1282, 0.2794, 0.6311, 1.228", \
+            "0.05554, 0.07454, 0.1334, 0.2834, 0.6331, 1.229", \
+            "0.08562, 0.1035, 0.1601, 0.3047, 0.6487, 1.241", \
+            "0.1197, 0.1371, 0.191, 0.3289, 0.6633, 1.251" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.3691, 0.3991, 0.4709, 0.596, 0.8148, 1.15", \
-            "0.3897, 0.4195, 0.4916, 0.618, 0.8386, 1.175", \
-            "0.4836, 0.5134, 0.5862, 0.7148, 0.9401, 1.279", \
-            "0.8082, 0.8407, 0.9207, 1.059, 1.298, 1.652", \
-            "1.14, 1.176, 1.264, 1.414, 1.664, 2.029" \
+            "0.3893, 0.4191, 0.4911, 0.6169, 0.8368, 1.172", \
+            "0.4875, 0.5179, 0.591, 0.7178, 0.9387, 1.275", \
+            "0.7876, 0.8206, 0.9022, 1.042, 1.277, 1.623", \
+            "1.08, 1.115, 1.202, 1.35, 1.594, 1.947" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06862, 0.08792, 0.1408, 0.2559, 0.5066, 0.9377", \
-            "0.07006, 0.0894, 0.1431, 0.2594, 0.5092, 0.9393", \
-            "0.07426, 0.0933, 0.1477, 0.2664, 0.5181, 0.9454", \
-            "0.1076, 0.1244, 0.1771, 0.2965, 0.5531, 0.9829", \
-            "0.1482, 0.1634, 0.2131, 0.3293, 0.5849, 1.017" \
+            "0.06924, 0.08856, 0.1419, 0.2579, 0.508, 0.9385", \
+            "0.07276, 0.09195, 0.1451, 0.2604, 0.5097, 0.9395", \
+            "0.1033, 0.1209, 0.175, 0.2914, 0.5394, 0.9634", \
+            "0.1368, 0.1522, 0.2027, 0.3178, 0.5634, 0.987" \
           );
         }
       }
@@ -121,11 +121,11 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0004359, -0.000341, 0.00004973, 0.0003114, 0.0004486, 0.0003645", \
-            "-0.001107, -0.001097, -0.0008616, -0.0003652, -0.000113, -0.0001083", \
-            "-0.001854, -0.00191, -0.001783, -0.001537, -0.001282, -0.001205", \
-            "-0.000664, -0.001134, -0.00139, -0.001373, -0.001248, -0.001134", \
-            "0.002318, 0.001424, 0.0006982, 0.0004866, 0.0005013, 0.000578" \
+            "-0.0004359, -0.0003411, 0.00004973, 0.0003114, 0.0004486, 0.0003645", \
+            "-0.001146, -0.001132, -0.0008898, -0.0004794, -0.0001886, -0.0001851", \
+            "-0.001847, -0.001906, -0.001773, -0.001505, -0.001176, -0.001104", \
+            "-0.001107, -0.001501, -0.001682, -0.001614, -0.001467, -0.001355", \
+            "0.0009962, 0.0002266, -0.0003132, -0.0004359, -0.0003818, -0.000298" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -133,10 +133,10 @@ library (flintmux_dly2_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01933, 0.01912, 0.01909, 0.01933, 0.01985, 0.02071", \
-            "0.01876, 0.01854, 0.01858, 0.01892, 0.01902, 0.01904", \
-            "0.01833, 0.01805, 0.01803, 0.01828, 0.01846, 0.01852", \
-            "0.01984, 0.01917, 0.01871, 0.0187, 0.01884, 0.01894", \
-            "0.0229, 0.02188, 0.02089, 0.02062, 0.02066, 0.02078" \
+            "0.01872, 0.0185, 0.01857, 0.01889, 0.01906, 0.01909", \
+            "0.0183, 0.01804, 0.01802, 0.01827, 0.01844, 0.0185", \
+            "0.01969, 0.01906, 0.01864, 0.01863, 0.01878, 0.01888", \
+            "0.02213, 0.02118, 0.02032, 0.0201, 0.02013, 0.02022" \
           );
         }
       }

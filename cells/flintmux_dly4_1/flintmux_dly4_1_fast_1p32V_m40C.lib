@@ -74,44 +74,44 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.499, 0.5149, 0.555, 0.635, 0.7975, 1.062", \
-            "0.5363, 0.5522, 0.5924, 0.6727, 0.8356, 1.099", \
-            "0.6289, 0.6448, 0.6849, 0.7649, 0.9275, 1.191", \
-            "0.9381, 0.9541, 0.9944, 1.075, 1.237, 1.5", \
-            "1.297, 1.313, 1.354, 1.434, 1.597, 1.86" \
+            "0.4989, 0.5147, 0.5548, 0.6349, 0.7974, 1.062", \
+            "0.5318, 0.5477, 0.5879, 0.6682, 0.8313, 1.094", \
+            "0.5962, 0.6121, 0.6523, 0.7326, 0.8952, 1.158", \
+            "0.7459, 0.7618, 0.802, 0.8823, 1.045, 1.308", \
+            "0.8835, 0.8994, 0.9397, 1.02, 1.183, 1.446" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03648, 0.0477, 0.08408, 0.1804, 0.405, 0.7858", \
-            "0.03659, 0.04781, 0.08421, 0.1807, 0.4054, 0.786", \
-            "0.03663, 0.04784, 0.08442, 0.1807, 0.4054, 0.7859", \
-            "0.03716, 0.04831, 0.08483, 0.181, 0.4056, 0.7861", \
-            "0.03899, 0.05007, 0.08612, 0.182, 0.4062, 0.7864" \
+            "0.03648, 0.04777, 0.08404, 0.1804, 0.4049, 0.7859", \
+            "0.03657, 0.04775, 0.08439, 0.1806, 0.4051, 0.7859", \
+            "0.03652, 0.04785, 0.08416, 0.1806, 0.4051, 0.7859", \
+            "0.0367, 0.04792, 0.08443, 0.1808, 0.4054, 0.7859", \
+            "0.0369, 0.04812, 0.08468, 0.181, 0.4056, 0.7861" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4266, 0.4541, 0.4999, 0.5826, 0.7296, 0.9543", \
-            "0.4723, 0.4904, 0.5364, 0.6191, 0.7665, 0.9905", \
-            "0.5541, 0.5722, 0.618, 0.7006, 0.8475, 1.072", \
-            "0.7542, 0.7723, 0.8184, 0.9012, 1.048, 1.272", \
-            "0.8456, 0.8638, 0.9102, 0.9935, 1.141, 1.365" \
+            "0.4266, 0.454, 0.4999, 0.5824, 0.7295, 0.9543", \
+            "0.4687, 0.4868, 0.5327, 0.6155, 0.763, 0.9869", \
+            "0.5267, 0.5448, 0.5908, 0.6735, 0.8208, 1.045", \
+            "0.6334, 0.6515, 0.6974, 0.7802, 0.9272, 1.151", \
+            "0.7035, 0.7217, 0.7676, 0.8504, 0.9974, 1.221" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04795, 0.05976, 0.09508, 0.1741, 0.3466, 0.642", \
-            "0.04801, 0.0598, 0.09525, 0.1742, 0.347, 0.6421", \
-            "0.04799, 0.05983, 0.09524, 0.1747, 0.3471, 0.642", \
-            "0.04856, 0.06033, 0.09579, 0.175, 0.3473, 0.642", \
-            "0.04975, 0.06145, 0.09694, 0.1762, 0.3481, 0.6427" \
+            "0.04796, 0.05977, 0.0951, 0.1741, 0.3466, 0.6419", \
+            "0.04799, 0.0598, 0.09521, 0.1744, 0.3469, 0.6419", \
+            "0.04799, 0.05982, 0.09523, 0.1744, 0.347, 0.6421", \
+            "0.04805, 0.05989, 0.09537, 0.1747, 0.347, 0.642", \
+            "0.04822, 0.06003, 0.09552, 0.1747, 0.3471, 0.6421" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly4_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02952, 0.02921, 0.02912, 0.02933, 0.02948, 0.02935", \
-            "0.02896, 0.02858, 0.02853, 0.02876, 0.02909, 0.02918", \
-            "0.02925, 0.0289, 0.02882, 0.02904, 0.0293, 0.02939", \
-            "0.03781, 0.03745, 0.03735, 0.03754, 0.03777, 0.03786", \
-            "0.05279, 0.05237, 0.0522, 0.05234, 0.05254, 0.05264" \
+            "0.02951, 0.02919, 0.02909, 0.02933, 0.02952, 0.02927", \
+            "0.02901, 0.02866, 0.02858, 0.02882, 0.0291, 0.02918", \
+            "0.02917, 0.02883, 0.02875, 0.02896, 0.02925, 0.02934", \
+            "0.03279, 0.03244, 0.03235, 0.03256, 0.03284, 0.03291", \
+            "0.03896, 0.0386, 0.03851, 0.0387, 0.03892, 0.039" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03525, 0.03453, 0.03414, 0.03428, 0.03454, 0.03445", \
-            "0.03477, 0.03407, 0.03366, 0.03389, 0.03406, 0.03411", \
-            "0.03496, 0.03424, 0.03386, 0.03405, 0.03426, 0.03431", \
-            "0.04287, 0.04214, 0.04174, 0.04191, 0.04212, 0.04214", \
-            "0.05775, 0.05699, 0.05653, 0.05666, 0.05685, 0.05692" \
+            "0.03524, 0.03452, 0.03412, 0.03428, 0.03454, 0.0344", \
+            "0.0348, 0.03408, 0.03372, 0.0339, 0.03384, 0.03421", \
+            "0.03497, 0.03425, 0.03387, 0.034, 0.03435, 0.03445", \
+            "0.03847, 0.03776, 0.03738, 0.03759, 0.03785, 0.03781", \
+            "0.04453, 0.04381, 0.04343, 0.04363, 0.04388, 0.04394" \
           );
         }
       }

@@ -75,10 +75,10 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "1.17, 1.213, 1.316, 1.517, 1.917, 2.566", \
-            "1.219, 1.262, 1.365, 1.566, 1.966, 2.615", \
-            "1.351, 1.394, 1.497, 1.697, 2.097, 2.746", \
-            "1.786, 1.828, 1.932, 2.132, 2.532, 3.181", \
-            "2.281, 2.324, 2.428, 2.629, 3.028, 3.678" \
+            "1.216, 1.259, 1.362, 1.563, 1.962, 2.612", \
+            "1.328, 1.371, 1.475, 1.675, 2.075, 2.724", \
+            "1.623, 1.666, 1.77, 1.97, 2.37, 3.019", \
+            "1.89, 1.933, 2.037, 2.238, 2.637, 3.287" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -86,10 +86,10 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09383, 0.1227, 0.2125, 0.4441, 0.9829, 1.901", \
-            "0.09415, 0.1228, 0.2128, 0.4443, 0.9829, 1.901", \
-            "0.09416, 0.1227, 0.2129, 0.4443, 0.9828, 1.901", \
-            "0.09427, 0.123, 0.2133, 0.4445, 0.9825, 1.901", \
-            "0.09504, 0.1237, 0.2139, 0.4448, 0.9827, 1.901" \
+            "0.09411, 0.1227, 0.2132, 0.4441, 0.9828, 1.901", \
+            "0.09416, 0.1228, 0.213, 0.4443, 0.9828, 1.901", \
+            "0.09428, 0.1227, 0.2131, 0.4445, 0.9824, 1.901", \
+            "0.09445, 0.123, 0.2131, 0.4446, 0.9826, 1.901" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "1.063, 1.109, 1.219, 1.415, 1.773, 2.329", \
-            "1.106, 1.152, 1.262, 1.459, 1.815, 2.372", \
-            "1.225, 1.271, 1.381, 1.577, 1.934, 2.49", \
-            "1.589, 1.635, 1.745, 1.941, 2.298, 2.854", \
-            "1.95, 1.996, 2.106, 2.302, 2.659, 3.216" \
+            "1.105, 1.151, 1.261, 1.458, 1.814, 2.371", \
+            "1.208, 1.255, 1.364, 1.56, 1.917, 2.474", \
+            "1.452, 1.498, 1.608, 1.804, 2.161, 2.718", \
+            "1.642, 1.689, 1.798, 1.995, 2.351, 2.908" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1127, 0.141, 0.2222, 0.4094, 0.8267, 1.546", \
-            "0.1129, 0.1411, 0.2225, 0.4095, 0.8268, 1.546", \
-            "0.1129, 0.1411, 0.2226, 0.4095, 0.8268, 1.546", \
-            "0.113, 0.1413, 0.2227, 0.4097, 0.8269, 1.546", \
-            "0.1137, 0.1419, 0.2233, 0.4102, 0.8269, 1.546" \
+            "0.1128, 0.1411, 0.2226, 0.4097, 0.8267, 1.546", \
+            "0.1128, 0.1411, 0.2226, 0.4095, 0.8268, 1.546", \
+            "0.1129, 0.1412, 0.2226, 0.4097, 0.8267, 1.546", \
+            "0.1129, 0.1413, 0.2227, 0.4099, 0.8268, 1.546" \
           );
         }
       }
@@ -122,21 +122,21 @@ library (flintmux_dly4_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01775, 0.01777, 0.01786, 0.01803, 0.01823, 0.01829", \
-            "0.0175, 0.01746, 0.0176, 0.01781, 0.01798, 0.01804", \
-            "0.01718, 0.01715, 0.01727, 0.01746, 0.01762, 0.01768", \
-            "0.01719, 0.01717, 0.01727, 0.01747, 0.01762, 0.01768", \
-            "0.01822, 0.01819, 0.01829, 0.01847, 0.01863, 0.01869" \
+            "0.01749, 0.01745, 0.01759, 0.01781, 0.01797, 0.01803", \
+            "0.01721, 0.01719, 0.0173, 0.01748, 0.01764, 0.0177", \
+            "0.01719, 0.01717, 0.01728, 0.01747, 0.01763, 0.01769", \
+            "0.01764, 0.01762, 0.01772, 0.01791, 0.01806, 0.01813" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02113, 0.02104, 0.02107, 0.02131, 0.02148, 0.02154", \
-            "0.02091, 0.02081, 0.02091, 0.02112, 0.02125, 0.02129", \
-            "0.0206, 0.02051, 0.02059, 0.02081, 0.02095, 0.02099", \
-            "0.02045, 0.02036, 0.02044, 0.02065, 0.0208, 0.02083", \
-            "0.02128, 0.02119, 0.02126, 0.02146, 0.0216, 0.02165" \
+            "0.02113, 0.02104, 0.02107, 0.02131, 0.02147, 0.02154", \
+            "0.0209, 0.0208, 0.02088, 0.0211, 0.02128, 0.02132", \
+            "0.02062, 0.02053, 0.02061, 0.02083, 0.02098, 0.02102", \
+            "0.02051, 0.02042, 0.02049, 0.02071, 0.02086, 0.02089", \
+            "0.02087, 0.02077, 0.02085, 0.02107, 0.02122, 0.02125" \
           );
         }
       }

@@ -74,11 +74,11 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.7312, 0.7565, 0.8191, 0.944, 1.199, 1.613", \
-            "0.7752, 0.8005, 0.8632, 0.9885, 1.243, 1.657", \
-            "0.8883, 0.9137, 0.9764, 1.102, 1.356, 1.77", \
-            "1.252, 1.278, 1.34, 1.465, 1.72, 2.134", \
-            "1.676, 1.702, 1.765, 1.89, 2.145, 2.559" \
+            "0.7312, 0.7565, 0.8191, 0.9439, 1.199, 1.613", \
+            "0.7715, 0.7969, 0.8596, 0.9847, 1.239, 1.653", \
+            "0.8593, 0.8847, 0.9474, 1.073, 1.327, 1.741", \
+            "1.069, 1.094, 1.157, 1.282, 1.537, 1.951", \
+            "1.254, 1.279, 1.342, 1.468, 1.722, 2.136" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -86,10 +86,10 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05494, 0.07266, 0.1296, 0.2799, 0.6308, 1.226", \
-            "0.05511, 0.07273, 0.1299, 0.2803, 0.631, 1.226", \
-            "0.05509, 0.07269, 0.1297, 0.2805, 0.631, 1.226", \
-            "0.0553, 0.07292, 0.1301, 0.2808, 0.6311, 1.225", \
-            "0.05643, 0.07406, 0.131, 0.2813, 0.6313, 1.225" \
+            "0.05507, 0.07266, 0.1299, 0.2805, 0.6308, 1.226", \
+            "0.05514, 0.0727, 0.1299, 0.2802, 0.6308, 1.226", \
+            "0.05516, 0.07282, 0.1301, 0.2808, 0.6309, 1.225", \
+            "0.05531, 0.07296, 0.1299, 0.2806, 0.6309, 1.225" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.6476, 0.6774, 0.7453, 0.8664, 1.083, 1.418", \
-            "0.6895, 0.7179, 0.786, 0.9075, 1.124, 1.458", \
-            "0.793, 0.8212, 0.8892, 1.01, 1.227, 1.561", \
-            "1.082, 1.111, 1.179, 1.3, 1.516, 1.85", \
-            "1.331, 1.36, 1.428, 1.55, 1.766, 2.101" \
+            "0.6877, 0.716, 0.7842, 0.9055, 1.122, 1.456", \
+            "0.7698, 0.7981, 0.8661, 0.9872, 1.204, 1.538", \
+            "0.9404, 0.9686, 1.037, 1.158, 1.374, 1.708", \
+            "1.063, 1.091, 1.159, 1.28, 1.497, 1.831" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0694, 0.0871, 0.1376, 0.2517, 0.5032, 0.9355", \
-            "0.06946, 0.0872, 0.1378, 0.2523, 0.5034, 0.9355", \
-            "0.0695, 0.08713, 0.1378, 0.2525, 0.5032, 0.9354", \
-            "0.06975, 0.08742, 0.138, 0.2526, 0.5034, 0.9355", \
-            "0.071, 0.08863, 0.1392, 0.253, 0.5041, 0.9358" \
+            "0.06949, 0.08719, 0.1378, 0.2519, 0.5031, 0.9355", \
+            "0.06947, 0.08722, 0.1378, 0.2525, 0.5034, 0.9356", \
+            "0.06955, 0.08728, 0.1379, 0.2524, 0.5032, 0.9356", \
+            "0.06968, 0.08733, 0.138, 0.2525, 0.5032, 0.9356" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly4_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02276, 0.02273, 0.02286, 0.02301, 0.02327, 0.02318", \
-            "0.02233, 0.02224, 0.02237, 0.02258, 0.02292, 0.023", \
-            "0.02196, 0.02189, 0.022, 0.02223, 0.02248, 0.02256", \
-            "0.02338, 0.02331, 0.02341, 0.02364, 0.02384, 0.02393", \
-            "0.02755, 0.02747, 0.02755, 0.02777, 0.02796, 0.02805" \
+            "0.02276, 0.02273, 0.02286, 0.02301, 0.02328, 0.02318", \
+            "0.02233, 0.02227, 0.02237, 0.02266, 0.0229, 0.02298", \
+            "0.02205, 0.02198, 0.02208, 0.02233, 0.02256, 0.02264", \
+            "0.02265, 0.02259, 0.02269, 0.02292, 0.02313, 0.02321", \
+            "0.02422, 0.02415, 0.02424, 0.02448, 0.02467, 0.02475" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0271, 0.02686, 0.02689, 0.02714, 0.02737, 0.02741", \
-            "0.02674, 0.02651, 0.02655, 0.02684, 0.02706, 0.02707", \
-            "0.02637, 0.02614, 0.02618, 0.02646, 0.02661, 0.02666", \
-            "0.02746, 0.02723, 0.02727, 0.02754, 0.02769, 0.02775", \
-            "0.03142, 0.03117, 0.03119, 0.03143, 0.0316, 0.03166" \
+            "0.0271, 0.02686, 0.02689, 0.02712, 0.02737, 0.0274", \
+            "0.02673, 0.0265, 0.02655, 0.02682, 0.02703, 0.02707", \
+            "0.02644, 0.02621, 0.02626, 0.02656, 0.02675, 0.02681", \
+            "0.02697, 0.02673, 0.02678, 0.02705, 0.02723, 0.02726", \
+            "0.02845, 0.02822, 0.02827, 0.02855, 0.02874, 0.02878" \
           );
         }
       }

@@ -74,44 +74,44 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.6668, 0.6796, 0.7129, 0.7866, 0.9457, 1.211", \
-            "0.7043, 0.7171, 0.7506, 0.825, 0.9865, 1.249", \
-            "0.7943, 0.807, 0.8405, 0.9146, 1.075, 1.337", \
-            "1.081, 1.093, 1.127, 1.201, 1.361, 1.623", \
-            "1.394, 1.407, 1.44, 1.514, 1.674, 1.936" \
+            "0.6665, 0.6793, 0.7126, 0.7863, 0.9455, 1.211", \
+            "0.698, 0.7108, 0.7444, 0.8187, 0.981, 1.243", \
+            "0.7556, 0.7684, 0.8019, 0.8763, 1.037, 1.299", \
+            "0.8858, 0.8986, 0.9321, 1.006, 1.167, 1.429", \
+            "1.003, 1.015, 1.049, 1.123, 1.284, 1.546" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02479, 0.0347, 0.06984, 0.1682, 0.3966, 0.7802", \
-            "0.02482, 0.03481, 0.07008, 0.1684, 0.397, 0.7804", \
-            "0.02484, 0.03479, 0.07009, 0.1683, 0.3968, 0.7804", \
-            "0.02479, 0.0348, 0.06996, 0.1685, 0.397, 0.7804", \
-            "0.02485, 0.03477, 0.07013, 0.1685, 0.3968, 0.7803" \
+            "0.0248, 0.03471, 0.06985, 0.1682, 0.3966, 0.7802", \
+            "0.02484, 0.03478, 0.06996, 0.1683, 0.3967, 0.7803", \
+            "0.02478, 0.03479, 0.07011, 0.1684, 0.397, 0.7802", \
+            "0.02484, 0.0348, 0.07013, 0.1684, 0.3968, 0.7803", \
+            "0.02482, 0.03476, 0.07008, 0.1684, 0.3968, 0.7803" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.6555, 0.6698, 0.7052, 0.7737, 0.9097, 1.133", \
-            "0.6898, 0.704, 0.7396, 0.8086, 0.9471, 1.167", \
-            "0.762, 0.7762, 0.8118, 0.8805, 1.018, 1.238", \
-            "0.9016, 0.9159, 0.9515, 1.02, 1.157, 1.377", \
-            "0.8905, 0.9048, 0.9404, 1.009, 1.147, 1.366" \
+            "0.6554, 0.6696, 0.7051, 0.7735, 0.9096, 1.133", \
+            "0.685, 0.6992, 0.7349, 0.804, 0.9422, 1.162", \
+            "0.7323, 0.7466, 0.7822, 0.8513, 0.989, 1.209", \
+            "0.8121, 0.8264, 0.862, 0.9309, 1.069, 1.289", \
+            "0.8569, 0.8712, 0.9068, 0.9757, 1.113, 1.333" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03048, 0.04033, 0.07063, 0.1467, 0.3238, 0.627", \
-            "0.0305, 0.04039, 0.07081, 0.147, 0.3244, 0.6269", \
-            "0.0305, 0.04037, 0.07083, 0.1472, 0.3242, 0.6269", \
-            "0.03052, 0.04037, 0.07083, 0.1468, 0.3241, 0.6268", \
-            "0.03051, 0.04037, 0.07071, 0.1468, 0.324, 0.6268" \
+            "0.03049, 0.04032, 0.07063, 0.1467, 0.3239, 0.627", \
+            "0.03052, 0.04039, 0.07079, 0.1471, 0.3241, 0.6269", \
+            "0.03052, 0.04039, 0.0707, 0.1471, 0.3241, 0.6269", \
+            "0.03052, 0.04036, 0.07084, 0.1472, 0.3239, 0.627", \
+            "0.03052, 0.04039, 0.07085, 0.1472, 0.324, 0.6269" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (flintmux_dly8_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05228, 0.05227, 0.0525, 0.05288, 0.05301, 0.05285", \
-            "0.05176, 0.05175, 0.05199, 0.05234, 0.05285, 0.05289", \
-            "0.05261, 0.0526, 0.05284, 0.05316, 0.05331, 0.05335", \
-            "0.06267, 0.06265, 0.06288, 0.06324, 0.06361, 0.06363", \
-            "0.07868, 0.07866, 0.07888, 0.07925, 0.07935, 0.07938" \
+            "0.05227, 0.05225, 0.05248, 0.05287, 0.05303, 0.05281", \
+            "0.0518, 0.05179, 0.05202, 0.05241, 0.05297, 0.05299", \
+            "0.05223, 0.05221, 0.05245, 0.05282, 0.05288, 0.05291", \
+            "0.05641, 0.0564, 0.05663, 0.05696, 0.05714, 0.05718", \
+            "0.06306, 0.06304, 0.06328, 0.06364, 0.06376, 0.0638" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05761, 0.05742, 0.05763, 0.05795, 0.05811, 0.05834", \
-            "0.05711, 0.05693, 0.05716, 0.05749, 0.05805, 0.05811", \
-            "0.05775, 0.05757, 0.05777, 0.05815, 0.05843, 0.05842", \
-            "0.0675, 0.06732, 0.06752, 0.06788, 0.06816, 0.06813", \
-            "0.08366, 0.08348, 0.0837, 0.08405, 0.08423, 0.08426" \
+            "0.0576, 0.05741, 0.05761, 0.05795, 0.05807, 0.05832", \
+            "0.05715, 0.05697, 0.05717, 0.05752, 0.0579, 0.05793", \
+            "0.05754, 0.05736, 0.05757, 0.05793, 0.05815, 0.0582", \
+            "0.06165, 0.06147, 0.06168, 0.06205, 0.06233, 0.06239", \
+            "0.06824, 0.06806, 0.06828, 0.06867, 0.06896, 0.06898" \
           );
         }
       }

@@ -75,10 +75,10 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "1.603, 1.636, 1.718, 1.9, 2.292, 2.939", \
-            "1.652, 1.684, 1.768, 1.951, 2.341, 2.988", \
-            "1.782, 1.814, 1.898, 2.08, 2.47, 3.117", \
-            "2.197, 2.229, 2.313, 2.495, 2.885, 3.532", \
-            "2.655, 2.687, 2.771, 2.953, 3.343, 3.99" \
+            "1.648, 1.68, 1.764, 1.946, 2.336, 2.983", \
+            "1.753, 1.786, 1.869, 2.052, 2.442, 3.089", \
+            "2.017, 2.049, 2.133, 2.315, 2.705, 3.353", \
+            "2.249, 2.282, 2.365, 2.548, 2.938, 3.585" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -86,10 +86,10 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06281, 0.08714, 0.1726, 0.409, 0.9598, 1.885", \
-            "0.063, 0.08724, 0.1729, 0.4095, 0.9597, 1.885", \
-            "0.06306, 0.08736, 0.1729, 0.4095, 0.9597, 1.885", \
-            "0.06304, 0.08731, 0.1729, 0.4094, 0.9598, 1.885", \
-            "0.06303, 0.08715, 0.1729, 0.4092, 0.9598, 1.885" \
+            "0.06306, 0.08722, 0.1728, 0.4094, 0.9598, 1.885", \
+            "0.06306, 0.08722, 0.1729, 0.4095, 0.9598, 1.885", \
+            "0.06305, 0.0873, 0.173, 0.4096, 0.9597, 1.885", \
+            "0.06295, 0.08723, 0.1728, 0.4095, 0.9598, 1.885" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "1.583, 1.617, 1.7, 1.865, 2.202, 2.752", \
-            "1.625, 1.659, 1.743, 1.909, 2.244, 2.795", \
-            "1.74, 1.774, 1.858, 2.023, 2.358, 2.908", \
-            "2.069, 2.103, 2.187, 2.352, 2.687, 3.238", \
-            "2.36, 2.394, 2.478, 2.643, 2.978, 3.529" \
+            "1.623, 1.657, 1.741, 1.907, 2.242, 2.793", \
+            "1.717, 1.751, 1.835, 2.001, 2.336, 2.886", \
+            "1.922, 1.956, 2.04, 2.205, 2.54, 3.091", \
+            "2.071, 2.105, 2.189, 2.354, 2.689, 3.24" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.07138, 0.0938, 0.1649, 0.349, 0.781, 1.516", \
-            "0.07149, 0.09397, 0.1653, 0.3492, 0.7809, 1.516", \
-            "0.07148, 0.09399, 0.1653, 0.3492, 0.781, 1.516", \
-            "0.07148, 0.09389, 0.1653, 0.3493, 0.781, 1.516", \
-            "0.07147, 0.09389, 0.1653, 0.3494, 0.7809, 1.516" \
+            "0.07151, 0.094, 0.1653, 0.3494, 0.781, 1.516", \
+            "0.0715, 0.09395, 0.1652, 0.3494, 0.7809, 1.516", \
+            "0.0715, 0.09391, 0.1652, 0.3491, 0.781, 1.516", \
+            "0.0715, 0.09397, 0.1649, 0.3494, 0.781, 1.516" \
           );
         }
       }
@@ -122,21 +122,21 @@ library (flintmux_dly8_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03263, 0.03273, 0.03296, 0.0331, 0.03323, 0.03325", \
-            "0.03231, 0.03238, 0.03259, 0.03287, 0.03296, 0.03298", \
-            "0.03202, 0.03209, 0.03229, 0.03253, 0.03263, 0.03264", \
-            "0.0323, 0.03237, 0.03257, 0.03279, 0.03289, 0.03291", \
-            "0.0337, 0.03377, 0.03397, 0.03419, 0.03429, 0.03431" \
+            "0.0323, 0.03237, 0.03258, 0.03285, 0.03294, 0.03296", \
+            "0.03205, 0.03213, 0.03233, 0.03256, 0.03265, 0.03267", \
+            "0.03217, 0.03224, 0.03244, 0.03266, 0.03276, 0.03278", \
+            "0.03273, 0.0328, 0.033, 0.03322, 0.03331, 0.03333" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03592, 0.03597, 0.03618, 0.03637, 0.03651, 0.03651", \
-            "0.03564, 0.0357, 0.03593, 0.03617, 0.03625, 0.03628", \
-            "0.03533, 0.03539, 0.03562, 0.03585, 0.03593, 0.03594", \
-            "0.03545, 0.0355, 0.03573, 0.03595, 0.03603, 0.03605", \
-            "0.03675, 0.03681, 0.03703, 0.03726, 0.03733, 0.03735" \
+            "0.03592, 0.03597, 0.03617, 0.03639, 0.03651, 0.03651", \
+            "0.03563, 0.03569, 0.03592, 0.03616, 0.03622, 0.03627", \
+            "0.03537, 0.03542, 0.03565, 0.03588, 0.03595, 0.03598", \
+            "0.0354, 0.03545, 0.03568, 0.0359, 0.03598, 0.036", \
+            "0.0359, 0.03596, 0.03619, 0.03641, 0.03649, 0.03651" \
           );
         }
       }

@@ -75,21 +75,21 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.9925, 1.012, 1.064, 1.179, 1.429, 1.843", \
-            "1.037, 1.056, 1.108, 1.224, 1.475, 1.887", \
-            "1.147, 1.167, 1.219, 1.334, 1.584, 1.997", \
-            "1.492, 1.511, 1.563, 1.679, 1.929, 2.341", \
-            "1.872, 1.892, 1.944, 2.059, 2.309, 2.722" \
+            "1.031, 1.051, 1.103, 1.219, 1.469, 1.882", \
+            "1.112, 1.132, 1.183, 1.299, 1.549, 1.962", \
+            "1.295, 1.315, 1.367, 1.483, 1.733, 2.146", \
+            "1.454, 1.474, 1.526, 1.642, 1.892, 2.305" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03753, 0.0528, 0.1078, 0.2617, 0.6186, 1.217", \
-            "0.03762, 0.05291, 0.108, 0.262, 0.6187, 1.217", \
-            "0.03754, 0.05294, 0.108, 0.2619, 0.6186, 1.217", \
-            "0.03766, 0.05294, 0.108, 0.2618, 0.6188, 1.217", \
-            "0.03766, 0.05289, 0.1081, 0.2621, 0.6187, 1.217" \
+            "0.03753, 0.05281, 0.1078, 0.2617, 0.6186, 1.217", \
+            "0.03759, 0.0529, 0.108, 0.262, 0.6188, 1.217", \
+            "0.03754, 0.05294, 0.108, 0.2621, 0.6187, 1.217", \
+            "0.03766, 0.05281, 0.1081, 0.262, 0.6189, 1.217", \
+            "0.03766, 0.05294, 0.108, 0.2619, 0.6189, 1.218" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -97,10 +97,10 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.9791, 1, 1.052, 1.153, 1.356, 1.687", \
-            "1.019, 1.04, 1.092, 1.194, 1.397, 1.726", \
-            "1.114, 1.135, 1.188, 1.289, 1.491, 1.82", \
-            "1.359, 1.381, 1.433, 1.534, 1.736, 2.066", \
-            "1.502, 1.523, 1.575, 1.677, 1.879, 2.208" \
+            "1.016, 1.037, 1.089, 1.191, 1.394, 1.723", \
+            "1.086, 1.108, 1.16, 1.262, 1.464, 1.793", \
+            "1.222, 1.243, 1.295, 1.397, 1.599, 1.929", \
+            "1.312, 1.333, 1.385, 1.487, 1.689, 2.018" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -108,10 +108,10 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04455, 0.05864, 0.1023, 0.2132, 0.4726, 0.9152", \
-            "0.0446, 0.05872, 0.1023, 0.2138, 0.4727, 0.9153", \
-            "0.04458, 0.05865, 0.1026, 0.2138, 0.4729, 0.9153", \
-            "0.04459, 0.05865, 0.1023, 0.2133, 0.4728, 0.9153", \
-            "0.0446, 0.05866, 0.1025, 0.2135, 0.4729, 0.9153" \
+            "0.04462, 0.05872, 0.1026, 0.2137, 0.4728, 0.9152", \
+            "0.04457, 0.05872, 0.1026, 0.2138, 0.4727, 0.9152", \
+            "0.04462, 0.05875, 0.1025, 0.2136, 0.4728, 0.9153", \
+            "0.04457, 0.05869, 0.1025, 0.2134, 0.4727, 0.9153" \
           );
         }
       }
@@ -122,21 +122,21 @@ library (flintmux_dly8_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04139, 0.04147, 0.04173, 0.042, 0.04221, 0.04209", \
-            "0.04092, 0.04099, 0.04125, 0.04158, 0.04172, 0.04175", \
-            "0.04069, 0.04077, 0.04101, 0.04133, 0.04147, 0.04149", \
-            "0.04286, 0.04294, 0.04318, 0.04347, 0.04361, 0.04364", \
-            "0.04767, 0.04775, 0.04799, 0.04828, 0.04843, 0.04846" \
+            "0.04093, 0.041, 0.04125, 0.04163, 0.04171, 0.04174", \
+            "0.04075, 0.04082, 0.04107, 0.04134, 0.04147, 0.0415", \
+            "0.04162, 0.04169, 0.04194, 0.04221, 0.04236, 0.0424", \
+            "0.0434, 0.04348, 0.04372, 0.04404, 0.04415, 0.04418" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04557, 0.0456, 0.04586, 0.04612, 0.04629, 0.04633", \
-            "0.04514, 0.04518, 0.04546, 0.04576, 0.04581, 0.04587", \
-            "0.04485, 0.04488, 0.04517, 0.04546, 0.04567, 0.04564", \
-            "0.04675, 0.04678, 0.04707, 0.04737, 0.04747, 0.04752", \
-            "0.0516, 0.05164, 0.05192, 0.05222, 0.05232, 0.05236" \
+            "0.04556, 0.0456, 0.04586, 0.04611, 0.04629, 0.04633", \
+            "0.04514, 0.04518, 0.04545, 0.04574, 0.04582, 0.04596", \
+            "0.04493, 0.04496, 0.04525, 0.04556, 0.04562, 0.04566", \
+            "0.04573, 0.04577, 0.04605, 0.04633, 0.04648, 0.0465", \
+            "0.04749, 0.04753, 0.04782, 0.04813, 0.04825, 0.04827" \
           );
         }
       }

@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4022, 0.4203, 0.4647, 0.5446, 0.7036, 0.9666", \
-            "0.4117, 0.4299, 0.4742, 0.5547, 0.7152, 0.9771", \
-            "0.4628, 0.481, 0.5253, 0.6055, 0.7655, 1.027", \
-            "0.6768, 0.6949, 0.7393, 0.8195, 0.9792, 1.241", \
-            "0.9254, 0.9435, 0.988, 1.068, 1.228, 1.49" \
+            "0.402, 0.4202, 0.4645, 0.5445, 0.7035, 0.9669", \
+            "0.4135, 0.4317, 0.4761, 0.5565, 0.7173, 0.9792", \
+            "0.4529, 0.4711, 0.5154, 0.5958, 0.7558, 1.018", \
+            "0.5683, 0.5864, 0.6308, 0.7111, 0.8709, 1.133", \
+            "0.6767, 0.6949, 0.7393, 0.8195, 0.9793, 1.241" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04653, 0.05853, 0.09312, 0.1818, 0.4031, 0.7851", \
-            "0.04661, 0.05856, 0.0933, 0.1822, 0.4035, 0.7853", \
-            "0.04659, 0.05856, 0.09314, 0.1821, 0.4033, 0.7852", \
-            "0.04686, 0.05879, 0.09355, 0.1824, 0.4036, 0.7853", \
-            "0.04735, 0.05926, 0.09378, 0.1824, 0.4037, 0.7854" \
+            "0.04652, 0.05853, 0.0931, 0.1819, 0.4031, 0.785", \
+            "0.0466, 0.05857, 0.0933, 0.1822, 0.4035, 0.7853", \
+            "0.0466, 0.05857, 0.0933, 0.1822, 0.4035, 0.7852", \
+            "0.04667, 0.05866, 0.09337, 0.1821, 0.4033, 0.7853", \
+            "0.04684, 0.05881, 0.09339, 0.1823, 0.4035, 0.7852" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.3842, 0.4005, 0.4394, 0.5095, 0.6446, 0.865", \
-            "0.3934, 0.4095, 0.4485, 0.5189, 0.6554, 0.8748", \
-            "0.436, 0.4521, 0.4911, 0.5614, 0.6973, 0.9169", \
-            "0.5932, 0.6093, 0.6485, 0.7187, 0.8538, 1.073", \
-            "0.6633, 0.6795, 0.7186, 0.7891, 0.9247, 1.144" \
+            "0.3842, 0.4004, 0.4394, 0.5094, 0.6444, 0.8655", \
+            "0.3959, 0.4121, 0.4511, 0.5214, 0.658, 0.8775", \
+            "0.4275, 0.4436, 0.4826, 0.5529, 0.6891, 0.9087", \
+            "0.5012, 0.5173, 0.5564, 0.6266, 0.7624, 0.9818", \
+            "0.5525, 0.5686, 0.6077, 0.678, 0.8136, 1.033" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04027, 0.05029, 0.07914, 0.1508, 0.3248, 0.6269", \
-            "0.04036, 0.05032, 0.07936, 0.1511, 0.3253, 0.6269", \
-            "0.04037, 0.0503, 0.07934, 0.1513, 0.3249, 0.6267", \
-            "0.04085, 0.05086, 0.07984, 0.1516, 0.3254, 0.627", \
-            "0.04134, 0.0512, 0.0802, 0.152, 0.3257, 0.627" \
+            "0.04027, 0.05029, 0.0791, 0.1508, 0.3248, 0.6269", \
+            "0.04037, 0.05039, 0.07933, 0.1512, 0.3254, 0.6269", \
+            "0.0404, 0.0504, 0.07922, 0.151, 0.325, 0.6268", \
+            "0.04045, 0.05049, 0.07937, 0.1513, 0.3251, 0.6269", \
+            "0.04071, 0.05078, 0.07965, 0.1513, 0.325, 0.6268" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01766, 0.01703, 0.0167, 0.01683, 0.01691, 0.01694", \
-            "0.01733, 0.01668, 0.01635, 0.01646, 0.0167, 0.01677", \
-            "0.0177, 0.01705, 0.01672, 0.01682, 0.01701, 0.01709", \
-            "0.02393, 0.02328, 0.02293, 0.02301, 0.02319, 0.02328", \
-            "0.03431, 0.03366, 0.03328, 0.03332, 0.03349, 0.03358" \
+            "0.01764, 0.017, 0.01668, 0.0168, 0.01691, 0.01697", \
+            "0.01731, 0.01667, 0.01634, 0.01645, 0.0167, 0.01678", \
+            "0.01764, 0.01699, 0.01666, 0.01676, 0.01697, 0.01704", \
+            "0.02069, 0.02005, 0.01971, 0.01979, 0.01997, 0.02004", \
+            "0.0255, 0.02485, 0.0245, 0.02457, 0.02474, 0.02482" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02259, 0.02207, 0.02192, 0.02208, 0.02229, 0.02239", \
-            "0.02231, 0.02178, 0.02165, 0.02189, 0.02206, 0.02213", \
-            "0.02267, 0.02215, 0.02201, 0.02224, 0.02244, 0.02251", \
-            "0.02889, 0.02836, 0.0282, 0.02842, 0.02861, 0.02869", \
-            "0.03934, 0.03873, 0.03854, 0.03875, 0.03897, 0.03904" \
+            "0.02257, 0.02205, 0.0219, 0.02208, 0.02224, 0.02235", \
+            "0.0223, 0.02178, 0.02164, 0.02187, 0.0221, 0.02218", \
+            "0.02267, 0.02215, 0.02201, 0.02224, 0.02247, 0.02255", \
+            "0.02573, 0.02521, 0.02508, 0.02532, 0.02554, 0.02559", \
+            "0.03049, 0.02996, 0.02982, 0.03007, 0.03031, 0.0304" \
           );
         }
       }

@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.318, 0.3343, 0.3741, 0.451, 0.6098, 0.8735", \
-            "0.3343, 0.3506, 0.3906, 0.4679, 0.6282, 0.8901", \
-            "0.3958, 0.4121, 0.452, 0.5291, 0.6887, 0.9508", \
-            "0.6162, 0.6326, 0.6726, 0.7497, 0.9091, 1.171", \
-            "0.8641, 0.8806, 0.9208, 0.9979, 1.157, 1.419" \
+            "0.3179, 0.3342, 0.3741, 0.451, 0.6098, 0.874", \
+            "0.3351, 0.3514, 0.3914, 0.4687, 0.6297, 0.8916", \
+            "0.3804, 0.3967, 0.4367, 0.5139, 0.674, 0.9361", \
+            "0.4978, 0.5142, 0.5541, 0.6312, 0.7908, 1.053", \
+            "0.6046, 0.621, 0.661, 0.7382, 0.8977, 1.16" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03763, 0.04889, 0.08291, 0.1756, 0.4004, 0.7837", \
-            "0.03767, 0.04897, 0.08302, 0.1758, 0.4006, 0.7836", \
-            "0.03768, 0.04892, 0.08307, 0.1757, 0.4009, 0.7838", \
-            "0.03818, 0.04939, 0.08357, 0.1761, 0.4007, 0.7837", \
-            "0.03891, 0.05001, 0.084, 0.1763, 0.4009, 0.7838" \
+            "0.03762, 0.04887, 0.08292, 0.1755, 0.4005, 0.7836", \
+            "0.03769, 0.04895, 0.0831, 0.1759, 0.4007, 0.7837", \
+            "0.03765, 0.04894, 0.08306, 0.1759, 0.4009, 0.7838", \
+            "0.03786, 0.04913, 0.0831, 0.1759, 0.4009, 0.7838", \
+            "0.0381, 0.04936, 0.08341, 0.1761, 0.4006, 0.7837" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.2996, 0.3139, 0.3486, 0.4153, 0.5495, 0.7703", \
-            "0.3162, 0.3304, 0.3653, 0.4322, 0.5681, 0.7876", \
-            "0.3695, 0.3837, 0.4185, 0.4853, 0.6205, 0.8399", \
-            "0.527, 0.5414, 0.5763, 0.6431, 0.7771, 0.9967", \
-            "0.5596, 0.574, 0.6092, 0.6763, 0.8108, 1.03" \
+            "0.2997, 0.3139, 0.3487, 0.4153, 0.5495, 0.7711", \
+            "0.3175, 0.3318, 0.3667, 0.4335, 0.5698, 0.7893", \
+            "0.3551, 0.3693, 0.4042, 0.4711, 0.6061, 0.8257", \
+            "0.43, 0.4443, 0.4791, 0.546, 0.6807, 0.9003", \
+            "0.4787, 0.493, 0.528, 0.5949, 0.7294, 0.949" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0317, 0.0411, 0.06958, 0.144, 0.3214, 0.6249", \
-            "0.03178, 0.04119, 0.06981, 0.1443, 0.3217, 0.625", \
-            "0.03184, 0.04123, 0.06987, 0.1444, 0.3219, 0.625", \
-            "0.03237, 0.04174, 0.07035, 0.1446, 0.322, 0.6249", \
-            "0.03332, 0.0426, 0.07102, 0.1451, 0.3222, 0.6251" \
+            "0.0317, 0.04108, 0.06964, 0.144, 0.3214, 0.6249", \
+            "0.03178, 0.04118, 0.06982, 0.1444, 0.3219, 0.625", \
+            "0.0318, 0.04116, 0.0697, 0.1444, 0.3215, 0.6248", \
+            "0.03195, 0.04127, 0.06989, 0.1445, 0.3215, 0.6249", \
+            "0.0322, 0.04161, 0.07023, 0.1446, 0.3217, 0.625" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_max) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01702, 0.01667, 0.01659, 0.01684, 0.01694, 0.01702", \
-            "0.01668, 0.01631, 0.01624, 0.01647, 0.01664, 0.01671", \
-            "0.01715, 0.01678, 0.0167, 0.01692, 0.01714, 0.0172", \
-            "0.02402, 0.02364, 0.02353, 0.02372, 0.02391, 0.02398", \
-            "0.03523, 0.03482, 0.03469, 0.03483, 0.03503, 0.03511" \
+            "0.017, 0.01664, 0.01657, 0.01682, 0.01693, 0.01702", \
+            "0.01667, 0.0163, 0.01623, 0.01647, 0.01664, 0.01671", \
+            "0.01703, 0.01666, 0.01659, 0.01681, 0.01704, 0.01711", \
+            "0.02031, 0.01993, 0.01985, 0.02005, 0.02031, 0.02037", \
+            "0.02542, 0.02503, 0.02495, 0.02513, 0.02537, 0.02543" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02205, 0.0218, 0.02192, 0.02216, 0.02235, 0.02248", \
-            "0.02174, 0.02149, 0.02161, 0.02191, 0.02204, 0.0221", \
-            "0.02221, 0.02196, 0.02207, 0.02237, 0.02256, 0.02263", \
-            "0.0291, 0.02879, 0.02888, 0.02918, 0.0294, 0.02947", \
-            "0.04036, 0.04006, 0.04003, 0.04031, 0.04054, 0.04062" \
+            "0.02202, 0.02178, 0.02189, 0.02216, 0.0223, 0.02248", \
+            "0.02173, 0.02149, 0.02161, 0.02191, 0.02207, 0.02213", \
+            "0.02214, 0.02189, 0.02201, 0.0223, 0.02256, 0.02261", \
+            "0.0254, 0.02515, 0.02528, 0.0256, 0.02583, 0.02589", \
+            "0.03056, 0.0303, 0.03032, 0.03064, 0.03086, 0.03096" \
           );
         }
       }

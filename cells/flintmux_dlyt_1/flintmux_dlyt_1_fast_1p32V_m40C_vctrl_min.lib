@@ -75,44 +75,44 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.311, 1.336, 1.412, 1.543, 1.737, 1.999", \
-            "1.296, 1.323, 1.398, 1.53, 1.723, 1.985", \
-            "1.309, 1.335, 1.411, 1.543, 1.737, 1.998", \
-            "1.459, 1.486, 1.561, 1.694, 1.887, 2.148", \
-            "1.711, 1.738, 1.813, 1.945, 2.139, 2.4" \
+            "1.31, 1.335, 1.411, 1.542, 1.736, 1.998", \
+            "1.297, 1.323, 1.399, 1.531, 1.724, 1.986", \
+            "1.318, 1.344, 1.42, 1.552, 1.745, 2.007", \
+            "1.428, 1.454, 1.53, 1.662, 1.855, 2.117", \
+            "1.568, 1.595, 1.671, 1.803, 1.996, 2.258" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1441, 0.157, 0.2063, 0.3025, 0.4781, 0.8162", \
-            "0.1443, 0.1574, 0.2065, 0.3032, 0.4783, 0.8162", \
-            "0.1443, 0.1572, 0.2065, 0.3032, 0.478, 0.8163", \
-            "0.1445, 0.1571, 0.2066, 0.3029, 0.4785, 0.8163", \
-            "0.1448, 0.1577, 0.2068, 0.3035, 0.4786, 0.8163" \
+            "0.1441, 0.1571, 0.2063, 0.3024, 0.4781, 0.8162", \
+            "0.1445, 0.1574, 0.2066, 0.3032, 0.4781, 0.8162", \
+            "0.1445, 0.1571, 0.2065, 0.3033, 0.4782, 0.8162", \
+            "0.1445, 0.1573, 0.2065, 0.3029, 0.4785, 0.8161", \
+            "0.1443, 0.1573, 0.2065, 0.3031, 0.4783, 0.8161" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "1.342, 1.366, 1.44, 1.565, 1.747, 1.975", \
-            "1.322, 1.348, 1.422, 1.547, 1.728, 1.956", \
-            "1.326, 1.352, 1.426, 1.552, 1.732, 1.961", \
-            "1.425, 1.452, 1.525, 1.651, 1.832, 2.06", \
-            "1.631, 1.658, 1.731, 1.857, 2.038, 2.267" \
+            "1.34, 1.364, 1.438, 1.563, 1.745, 1.974", \
+            "1.323, 1.349, 1.423, 1.548, 1.729, 1.958", \
+            "1.338, 1.364, 1.438, 1.564, 1.744, 1.973", \
+            "1.408, 1.435, 1.508, 1.634, 1.815, 2.043", \
+            "1.508, 1.535, 1.608, 1.734, 1.915, 2.143" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1438, 0.1567, 0.2008, 0.284, 0.4246, 0.6766", \
-            "0.144, 0.1568, 0.2011, 0.2842, 0.4246, 0.6765", \
-            "0.1442, 0.157, 0.2011, 0.2843, 0.4245, 0.6766", \
-            "0.1437, 0.1566, 0.2006, 0.2841, 0.4241, 0.6764", \
-            "0.1454, 0.1582, 0.2017, 0.2849, 0.4249, 0.6767" \
+            "0.1438, 0.1568, 0.2008, 0.284, 0.4246, 0.6765", \
+            "0.1442, 0.1569, 0.2011, 0.2846, 0.4243, 0.6766", \
+            "0.1441, 0.157, 0.201, 0.2847, 0.4245, 0.6765", \
+            "0.1438, 0.1568, 0.201, 0.284, 0.4245, 0.6766", \
+            "0.1437, 0.1569, 0.201, 0.2843, 0.4245, 0.6764" \
           );
         }
       }
@@ -122,22 +122,22 @@ library (flintmux_dlyt_1_fast_1p32V_m40C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02724, 0.025, 0.02106, 0.01886, 0.01801, 0.01773", \
-            "0.02696, 0.02474, 0.02082, 0.01867, 0.01782, 0.01754", \
-            "0.02695, 0.02473, 0.0208, 0.01862, 0.01777, 0.01749", \
-            "0.02947, 0.02725, 0.02332, 0.02114, 0.02028, 0.02", \
-            "0.03538, 0.03316, 0.02922, 0.02704, 0.02618, 0.0259" \
+            "0.02722, 0.025, 0.02107, 0.01885, 0.01801, 0.01774", \
+            "0.02693, 0.02471, 0.02078, 0.01861, 0.01777, 0.01748", \
+            "0.02701, 0.0248, 0.02087, 0.01869, 0.01784, 0.01755", \
+            "0.0288, 0.02657, 0.02264, 0.02046, 0.01961, 0.01933", \
+            "0.03184, 0.02962, 0.02569, 0.02351, 0.02265, 0.02236" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03269, 0.03056, 0.02654, 0.02412, 0.02342, 0.02321", \
-            "0.03242, 0.03032, 0.02628, 0.02387, 0.02311, 0.02289", \
-            "0.03242, 0.03032, 0.02629, 0.02389, 0.02314, 0.02292", \
-            "0.03443, 0.03233, 0.02831, 0.02592, 0.02518, 0.02496", \
-            "0.04038, 0.03828, 0.03421, 0.03178, 0.03102, 0.03078" \
+            "0.03267, 0.03053, 0.0265, 0.0241, 0.02338, 0.02317", \
+            "0.0324, 0.0303, 0.02626, 0.02385, 0.0231, 0.02288", \
+            "0.03254, 0.03044, 0.02641, 0.02401, 0.02326, 0.02304", \
+            "0.0343, 0.03221, 0.02818, 0.02578, 0.02504, 0.02482", \
+            "0.03729, 0.0352, 0.03117, 0.02879, 0.02804, 0.02782" \
           );
         }
       }

@@ -77,9 +77,9 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           values ( \
             "1.377, 1.433, 1.56, 1.768, 2.163, 2.809", \
             "1.376, 1.432, 1.56, 1.769, 2.163, 2.809", \
-            "1.409, 1.465, 1.593, 1.803, 2.196, 2.843", \
-            "1.638, 1.695, 1.822, 2.032, 2.425, 3.072", \
-            "1.965, 2.022, 2.149, 2.359, 2.752, 3.399" \
+            "1.418, 1.474, 1.602, 1.812, 2.205, 2.852", \
+            "1.595, 1.652, 1.779, 1.989, 2.382, 3.029", \
+            "1.786, 1.842, 1.97, 2.179, 2.573, 3.219" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -87,10 +87,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1517, 0.1832, 0.2659, 0.4665, 0.9861, 1.903", \
-            "0.152, 0.1834, 0.266, 0.4666, 0.986, 1.903", \
-            "0.152, 0.1834, 0.266, 0.4667, 0.9861, 1.903", \
-            "0.1518, 0.1832, 0.2664, 0.4668, 0.986, 1.903", \
-            "0.152, 0.1831, 0.2664, 0.4668, 0.986, 1.903" \
+            "0.1519, 0.1834, 0.2664, 0.4671, 0.9861, 1.903", \
+            "0.1518, 0.1833, 0.2662, 0.467, 0.9861, 1.903", \
+            "0.1518, 0.1834, 0.2664, 0.4668, 0.9861, 1.903", \
+            "0.1519, 0.1833, 0.2664, 0.4669, 0.986, 1.903" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -98,10 +98,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "1.294, 1.342, 1.451, 1.634, 1.975, 2.525", \
-            "1.292, 1.341, 1.45, 1.634, 1.974, 2.524", \
-            "1.322, 1.37, 1.48, 1.664, 2.004, 2.554", \
-            "1.508, 1.556, 1.666, 1.849, 2.189, 2.739", \
-            "1.756, 1.804, 1.914, 2.097, 2.437, 2.987" \
+            "1.294, 1.342, 1.452, 1.636, 1.975, 2.525", \
+            "1.332, 1.381, 1.49, 1.674, 2.014, 2.564", \
+            "1.46, 1.509, 1.619, 1.802, 2.142, 2.692", \
+            "1.576, 1.624, 1.734, 1.917, 2.257, 2.807" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -109,10 +109,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1282, 0.1547, 0.2236, 0.3884, 0.7996, 1.527", \
-            "0.1286, 0.1547, 0.2236, 0.3887, 0.7996, 1.527", \
-            "0.1286, 0.1549, 0.2236, 0.389, 0.7996, 1.527", \
-            "0.1285, 0.1548, 0.2235, 0.3886, 0.7996, 1.527", \
-            "0.1289, 0.155, 0.2242, 0.3891, 0.7996, 1.527" \
+            "0.1285, 0.1549, 0.2238, 0.3887, 0.7995, 1.527", \
+            "0.1285, 0.1549, 0.2236, 0.3885, 0.7995, 1.527", \
+            "0.1285, 0.1549, 0.2236, 0.3889, 0.7995, 1.527", \
+            "0.1285, 0.1546, 0.2235, 0.389, 0.7994, 1.527" \
           );
         }
       }
@@ -123,21 +123,21 @@ library (flintmux_dlyt_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01108, 0.01086, 0.01077, 0.01085, 0.01099, 0.01106", \
-            "0.01091, 0.01067, 0.0106, 0.0107, 0.01083, 0.01091", \
-            "0.01074, 0.01049, 0.01041, 0.01051, 0.01064, 0.01072", \
-            "0.0109, 0.01065, 0.01057, 0.01066, 0.0108, 0.01087", \
-            "0.01175, 0.01151, 0.01142, 0.01151, 0.01165, 0.01172" \
+            "0.01088, 0.01064, 0.01056, 0.01067, 0.0108, 0.01088", \
+            "0.01072, 0.01048, 0.01039, 0.01049, 0.01062, 0.0107", \
+            "0.01087, 0.01063, 0.01054, 0.01064, 0.01077, 0.01085", \
+            "0.01134, 0.0111, 0.01101, 0.0111, 0.01123, 0.01131" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01428, 0.01405, 0.01406, 0.01424, 0.01437, 0.01442", \
-            "0.01413, 0.01396, 0.01394, 0.01409, 0.01422, 0.01428", \
-            "0.01399, 0.01382, 0.01381, 0.01397, 0.0141, 0.01416", \
+            "0.01428, 0.01405, 0.01407, 0.01424, 0.01437, 0.01442", \
+            "0.01411, 0.01394, 0.01393, 0.01408, 0.01421, 0.01427", \
+            "0.01397, 0.0138, 0.01379, 0.01395, 0.01408, 0.01414", \
             "0.01412, 0.01395, 0.01394, 0.01409, 0.01422, 0.01428", \
-            "0.01497, 0.0148, 0.01479, 0.01494, 0.01507, 0.01513" \
+            "0.01456, 0.01439, 0.01438, 0.01454, 0.01467, 0.01473" \
           );
         }
       }

@@ -76,10 +76,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.9467, 0.9917, 1.095, 1.285, 1.677, 2.324", \
-            "0.9568, 1.002, 1.105, 1.297, 1.688, 2.335", \
-            "1.017, 1.063, 1.166, 1.357, 1.748, 2.395", \
-            "1.308, 1.354, 1.457, 1.648, 2.039, 2.686", \
-            "1.659, 1.704, 1.808, 1.999, 2.39, 3.037" \
+            "0.9585, 1.004, 1.107, 1.298, 1.69, 2.337", \
+            "1.022, 1.067, 1.17, 1.362, 1.753, 2.4", \
+            "1.232, 1.277, 1.381, 1.572, 1.963, 2.61", \
+            "1.433, 1.479, 1.582, 1.773, 2.164, 2.812" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -87,10 +87,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1074, 0.1341, 0.2125, 0.4308, 0.9711, 1.895", \
-            "0.1075, 0.1341, 0.2129, 0.4313, 0.9711, 1.895", \
-            "0.1076, 0.1342, 0.213, 0.4311, 0.9711, 1.895", \
-            "0.1076, 0.1343, 0.2129, 0.4313, 0.971, 1.895", \
-            "0.1083, 0.1347, 0.2132, 0.4315, 0.9711, 1.895" \
+            "0.1075, 0.1342, 0.2129, 0.4311, 0.971, 1.895", \
+            "0.1076, 0.1342, 0.2128, 0.4311, 0.9711, 1.895", \
+            "0.1076, 0.1341, 0.2128, 0.4312, 0.9711, 1.895", \
+            "0.1077, 0.1344, 0.2126, 0.4314, 0.9711, 1.895" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -98,10 +98,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.8722, 0.9126, 1.001, 1.168, 1.504, 2.054", \
-            "0.8858, 0.9239, 1.013, 1.181, 1.516, 2.066", \
-            "0.9443, 0.9824, 1.071, 1.239, 1.574, 2.124", \
-            "1.19, 1.228, 1.317, 1.484, 1.819, 2.369", \
-            "1.456, 1.495, 1.584, 1.751, 2.086, 2.636" \
+            "0.8889, 0.927, 1.016, 1.184, 1.518, 2.068", \
+            "0.9494, 0.9875, 1.077, 1.244, 1.579, 2.129", \
+            "1.11, 1.148, 1.237, 1.405, 1.74, 2.29", \
+            "1.235, 1.273, 1.362, 1.53, 1.864, 2.415" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -109,10 +109,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08783, 0.1102, 0.1772, 0.3547, 0.7828, 1.517", \
-            "0.08808, 0.1102, 0.1777, 0.3551, 0.7828, 1.517", \
-            "0.08793, 0.1104, 0.1775, 0.3549, 0.7827, 1.517", \
-            "0.08812, 0.1105, 0.1778, 0.355, 0.7828, 1.517", \
-            "0.08894, 0.1111, 0.1781, 0.3552, 0.7827, 1.517" \
+            "0.08794, 0.1102, 0.1774, 0.3553, 0.7828, 1.517", \
+            "0.08804, 0.1104, 0.1777, 0.3553, 0.7828, 1.517", \
+            "0.08814, 0.1104, 0.1775, 0.355, 0.7828, 1.517", \
+            "0.08826, 0.1105, 0.1775, 0.3551, 0.7827, 1.517" \
           );
         }
       }
@@ -123,21 +123,21 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01079, 0.01077, 0.01081, 0.01094, 0.01109, 0.01115", \
-            "0.0106, 0.01053, 0.0106, 0.01079, 0.01093, 0.01098", \
-            "0.01041, 0.01035, 0.01041, 0.01058, 0.01072, 0.01077", \
-            "0.01062, 0.01055, 0.01061, 0.01078, 0.01091, 0.01097", \
-            "0.0116, 0.01153, 0.01159, 0.01175, 0.01188, 0.01194" \
+            "0.01057, 0.0105, 0.01057, 0.01076, 0.0109, 0.01095", \
+            "0.0104, 0.01034, 0.0104, 0.01057, 0.01071, 0.01076", \
+            "0.01057, 0.0105, 0.01056, 0.01073, 0.01087, 0.01092", \
+            "0.01107, 0.011, 0.01106, 0.01122, 0.01136, 0.01141" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01405, 0.01399, 0.01415, 0.01434, 0.01451, 0.01455", \
-            "0.01389, 0.01387, 0.01401, 0.0142, 0.01431, 0.01435", \
-            "0.01372, 0.01371, 0.01385, 0.01405, 0.01416, 0.0142", \
-            "0.01389, 0.01387, 0.01401, 0.01421, 0.01432, 0.01436", \
-            "0.01487, 0.01485, 0.01498, 0.01518, 0.01529, 0.01534" \
+            "0.01405, 0.01399, 0.01415, 0.01437, 0.01451, 0.01453", \
+            "0.01386, 0.01384, 0.01399, 0.01419, 0.0143, 0.01433", \
+            "0.01371, 0.0137, 0.01384, 0.01404, 0.01415, 0.01419", \
+            "0.01386, 0.01384, 0.01398, 0.01419, 0.0143, 0.01434", \
+            "0.01433, 0.01431, 0.01446, 0.01466, 0.01477, 0.01482" \
           );
         }
       }

@@ -76,10 +76,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "5.137, 5.227, 5.487, 5.915, 6.503, 7.202", \
-            "5.095, 5.188, 5.447, 5.875, 6.464, 7.162", \
-            "5.058, 5.151, 5.41, 5.838, 6.427, 7.125", \
-            "5.14, 5.232, 5.492, 5.92, 6.508, 7.207", \
-            "5.331, 5.424, 5.683, 6.111, 6.7, 7.398" \
+            "5.085, 5.177, 5.437, 5.865, 6.453, 7.152", \
+            "5.054, 5.147, 5.406, 5.834, 6.423, 7.121", \
+            "5.181, 5.273, 5.533, 5.961, 6.549, 7.248", \
+            "5.367, 5.459, 5.719, 6.147, 6.735, 7.434" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -87,10 +87,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.5361, 0.5732, 0.7181, 0.9865, 1.414, 2.134", \
-            "0.5365, 0.5731, 0.7182, 0.9865, 1.414, 2.134", \
-            "0.5364, 0.573, 0.718, 0.9866, 1.414, 2.134", \
-            "0.5366, 0.5733, 0.7182, 0.9866, 1.414, 2.134", \
-            "0.5369, 0.5733, 0.7185, 0.9865, 1.414, 2.134" \
+            "0.5365, 0.5729, 0.7182, 0.9864, 1.414, 2.134", \
+            "0.5362, 0.5731, 0.7179, 0.9865, 1.414, 2.134", \
+            "0.5364, 0.5732, 0.7181, 0.9865, 1.414, 2.134", \
+            "0.5367, 0.5732, 0.7183, 0.9865, 1.414, 2.134" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -98,10 +98,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "5.121, 5.21, 5.458, 5.856, 6.394, 7.016", \
-            "5.075, 5.167, 5.414, 5.812, 6.35, 6.972", \
-            "5.026, 5.117, 5.364, 5.763, 6.3, 6.923", \
-            "5.038, 5.129, 5.377, 5.775, 6.313, 6.935", \
-            "5.117, 5.209, 5.456, 5.854, 6.392, 7.014" \
+            "5.065, 5.156, 5.403, 5.803, 6.339, 6.962", \
+            "5.023, 5.114, 5.361, 5.76, 6.297, 6.92", \
+            "5.073, 5.164, 5.412, 5.81, 6.348, 6.97", \
+            "5.142, 5.233, 5.48, 5.879, 6.416, 7.039" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -109,10 +109,10 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.5127, 0.5535, 0.6884, 0.9145, 1.253, 1.797", \
-            "0.5128, 0.5534, 0.6884, 0.9145, 1.253, 1.797", \
+            "0.5131, 0.5535, 0.6882, 0.9145, 1.254, 1.797", \
             "0.5128, 0.5535, 0.6884, 0.9145, 1.254, 1.797", \
-            "0.5132, 0.5536, 0.6882, 0.9145, 1.253, 1.797", \
-            "0.513, 0.5535, 0.6884, 0.9145, 1.254, 1.797" \
+            "0.513, 0.5534, 0.6883, 0.9145, 1.253, 1.797", \
+            "0.5131, 0.5536, 0.6884, 0.9146, 1.254, 1.797" \
           );
         }
       }
@@ -123,21 +123,21 @@ library (flintmux_dlyt_1_slow_1p08V_125C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01633, 0.01494, 0.01278, 0.01173, 0.01135, 0.01125", \
-            "0.01625, 0.01485, 0.01269, 0.01164, 0.01126, 0.01116", \
-            "0.01608, 0.01468, 0.01251, 0.01146, 0.01108, 0.01099", \
-            "0.01603, 0.01463, 0.01246, 0.01141, 0.01103, 0.01094", \
-            "0.01628, 0.01488, 0.01271, 0.01166, 0.01128, 0.01118" \
+            "0.01622, 0.01482, 0.01265, 0.0116, 0.01123, 0.01113", \
+            "0.01605, 0.01465, 0.01248, 0.01143, 0.01105, 0.01095", \
+            "0.01607, 0.01467, 0.0125, 0.01145, 0.01107, 0.01097", \
+            "0.01635, 0.01495, 0.01278, 0.01173, 0.01135, 0.01125" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0195, 0.01833, 0.01634, 0.01521, 0.01484, 0.01475", \
-            "0.0194, 0.01819, 0.01621, 0.01511, 0.01471, 0.01461", \
-            "0.01929, 0.01808, 0.01611, 0.01499, 0.0146, 0.0145", \
-            "0.01924, 0.01803, 0.01606, 0.01494, 0.01455, 0.01445", \
-            "0.01944, 0.01823, 0.01625, 0.01513, 0.01474, 0.01465" \
+            "0.0195, 0.0183, 0.01634, 0.01521, 0.01484, 0.01475", \
+            "0.01939, 0.01818, 0.01621, 0.01509, 0.0147, 0.0146", \
+            "0.01927, 0.01806, 0.01608, 0.01497, 0.01457, 0.01448", \
+            "0.01929, 0.01809, 0.01611, 0.01499, 0.0146, 0.01451", \
+            "0.01955, 0.01834, 0.01636, 0.01525, 0.01485, 0.01476" \
           );
         }
       }

@@ -76,10 +76,10 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.7136, 0.7448, 0.8178, 0.944, 1.194, 1.608", \
-            "0.7189, 0.7504, 0.8234, 0.9506, 1.201, 1.614", \
-            "0.7649, 0.7963, 0.8693, 0.9963, 1.246, 1.659", \
-            "0.997, 1.028, 1.101, 1.228, 1.478, 1.891", \
-            "1.286, 1.317, 1.39, 1.517, 1.767, 2.18" \
+            "0.721, 0.7524, 0.8254, 0.9526, 1.203, 1.616", \
+            "0.7651, 0.7966, 0.8696, 0.9966, 1.247, 1.66", \
+            "0.9079, 0.9393, 1.012, 1.139, 1.39, 1.802", \
+            "1.048, 1.079, 1.152, 1.279, 1.529, 1.942" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -87,10 +87,10 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08012, 0.09923, 0.1516, 0.2866, 0.6301, 1.226", \
-            "0.08026, 0.09929, 0.1517, 0.2871, 0.6303, 1.226", \
-            "0.08029, 0.09924, 0.1519, 0.287, 0.6303, 1.226", \
-            "0.08031, 0.09937, 0.1519, 0.2871, 0.6301, 1.226", \
-            "0.08065, 0.09972, 0.1521, 0.2874, 0.6303, 1.226" \
+            "0.08023, 0.09931, 0.1519, 0.287, 0.6303, 1.226", \
+            "0.08023, 0.0993, 0.1519, 0.287, 0.6303, 1.226", \
+            "0.08025, 0.09931, 0.1519, 0.2869, 0.6303, 1.226", \
+            "0.08031, 0.09933, 0.1519, 0.287, 0.6304, 1.226" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -98,10 +98,10 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.677, 0.7039, 0.7661, 0.8734, 1.077, 1.407", \
-            "0.6822, 0.7093, 0.7716, 0.88, 1.083, 1.412", \
-            "0.7236, 0.7507, 0.813, 0.9209, 1.124, 1.453", \
-            "0.9135, 0.9406, 1.003, 1.111, 1.314, 1.643", \
-            "1.112, 1.14, 1.202, 1.31, 1.513, 1.842" \
+            "0.6855, 0.7126, 0.7749, 0.883, 1.086, 1.416", \
+            "0.7252, 0.7523, 0.8147, 0.9227, 1.126, 1.455", \
+            "0.8289, 0.8559, 0.9182, 1.026, 1.229, 1.559", \
+            "0.9112, 0.9383, 1.001, 1.109, 1.312, 1.641" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -109,10 +109,10 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06796, 0.08347, 0.1254, 0.2279, 0.4792, 0.9186", \
-            "0.06801, 0.08344, 0.1255, 0.2282, 0.4793, 0.9186", \
-            "0.06807, 0.08357, 0.1255, 0.2284, 0.4794, 0.9186", \
-            "0.06828, 0.0838, 0.1256, 0.2281, 0.4793, 0.9186", \
-            "0.0691, 0.08453, 0.1264, 0.2292, 0.4797, 0.9187" \
+            "0.06814, 0.08355, 0.1254, 0.2282, 0.4794, 0.9186", \
+            "0.0681, 0.08362, 0.1256, 0.2286, 0.4794, 0.9186", \
+            "0.06811, 0.08358, 0.1256, 0.2285, 0.4794, 0.9186", \
+            "0.06833, 0.08376, 0.1258, 0.2286, 0.4795, 0.9186" \
           );
         }
       }
@@ -123,21 +123,21 @@ library (flintmux_dlyt_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01383, 0.01354, 0.01346, 0.01355, 0.01369, 0.01376", \
-            "0.01356, 0.01323, 0.01314, 0.01329, 0.01347, 0.01356", \
-            "0.01342, 0.0131, 0.01299, 0.01314, 0.01332, 0.01341", \
-            "0.01468, 0.01436, 0.01425, 0.01439, 0.01456, 0.01465", \
-            "0.01783, 0.0175, 0.01739, 0.01752, 0.01769, 0.01778" \
+            "0.01353, 0.0132, 0.0131, 0.01326, 0.01345, 0.01353", \
+            "0.01343, 0.0131, 0.013, 0.01314, 0.01333, 0.01341", \
+            "0.01415, 0.01383, 0.01372, 0.01386, 0.01404, 0.01413", \
+            "0.01553, 0.0152, 0.01509, 0.01523, 0.0154, 0.01549" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01787, 0.01761, 0.0176, 0.01783, 0.01803, 0.01814", \
-            "0.01763, 0.01739, 0.01742, 0.01764, 0.01778, 0.01784", \
-            "0.01751, 0.01728, 0.0173, 0.01753, 0.01769, 0.01776", \
-            "0.01876, 0.01852, 0.01854, 0.01876, 0.01892, 0.01899", \
-            "0.02198, 0.02172, 0.02173, 0.02195, 0.02211, 0.02219" \
+            "0.01787, 0.0176, 0.0176, 0.01784, 0.01803, 0.01813", \
+            "0.01759, 0.01736, 0.01738, 0.01762, 0.01777, 0.01784", \
+            "0.01753, 0.01729, 0.01732, 0.01754, 0.01771, 0.01778", \
+            "0.01827, 0.01804, 0.01807, 0.01829, 0.01845, 0.01852", \
+            "0.01964, 0.01941, 0.01944, 0.01968, 0.01985, 0.01992" \
           );
         }
       }

@@ -76,43 +76,43 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.5249, 0.5515, 0.6138, 0.7335, 0.9829, 1.397", \
-            "0.5393, 0.566, 0.6284, 0.7488, 0.9989, 1.412", \
-            "0.6057, 0.6323, 0.6948, 0.8146, 1.064, 1.477", \
-            "0.8624, 0.8891, 0.9516, 1.072, 1.321, 1.734", \
-            "1.156, 1.183, 1.246, 1.366, 1.615, 2.028" \
+            "0.5414, 0.5681, 0.6305, 0.7508, 1.001, 1.414", \
+            "0.5983, 0.625, 0.6875, 0.8076, 1.057, 1.47", \
+            "0.7532, 0.7798, 0.8423, 0.9623, 1.212, 1.625", \
+            "0.8939, 0.9206, 0.9831, 1.103, 1.353, 1.766" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06057, 0.07759, 0.1289, 0.2728, 0.6246, 1.223", \
-            "0.06069, 0.07768, 0.1291, 0.2732, 0.6248, 1.223", \
-            "0.06066, 0.07764, 0.1291, 0.2731, 0.6248, 1.223", \
-            "0.06107, 0.07802, 0.1294, 0.2734, 0.6248, 1.223", \
-            "0.06169, 0.07856, 0.1298, 0.2735, 0.6248, 1.223" \
+            "0.06057, 0.0776, 0.1289, 0.2728, 0.6246, 1.223", \
+            "0.06062, 0.07769, 0.1291, 0.2733, 0.6246, 1.223", \
+            "0.06071, 0.07771, 0.1291, 0.2733, 0.6246, 1.223", \
+            "0.06078, 0.07768, 0.1292, 0.273, 0.6248, 1.223", \
+            "0.06093, 0.07788, 0.1293, 0.2734, 0.6248, 1.223" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.4885, 0.5138, 0.5669, 0.6673, 0.8681, 1.198", \
-            "0.5067, 0.5293, 0.5825, 0.6835, 0.8851, 1.214", \
-            "0.5688, 0.5914, 0.6446, 0.7454, 0.9463, 1.275", \
-            "0.7816, 0.8042, 0.8575, 0.958, 1.159, 1.488", \
-            "0.9706, 0.9933, 1.047, 1.147, 1.348, 1.678" \
+            "0.4884, 0.5138, 0.5669, 0.6673, 0.8681, 1.198", \
+            "0.5098, 0.5324, 0.5856, 0.6865, 0.8879, 1.217", \
+            "0.5627, 0.5853, 0.6386, 0.7394, 0.9405, 1.27", \
+            "0.6773, 0.6998, 0.7531, 0.8538, 1.055, 1.384", \
+            "0.7604, 0.783, 0.8363, 0.937, 1.138, 1.467" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05008, 0.06389, 0.1053, 0.2133, 0.4717, 0.9143", \
-            "0.05017, 0.064, 0.1055, 0.2139, 0.4717, 0.9143", \
-            "0.05016, 0.06398, 0.1056, 0.2135, 0.4719, 0.9143", \
-            "0.05065, 0.06439, 0.1059, 0.2141, 0.4719, 0.9143", \
-            "0.05143, 0.06516, 0.1066, 0.2145, 0.472, 0.9144" \
+            "0.05008, 0.06388, 0.1053, 0.2133, 0.4716, 0.9143", \
+            "0.05021, 0.0639, 0.1056, 0.2138, 0.4717, 0.9142", \
+            "0.05018, 0.06402, 0.1055, 0.2136, 0.4719, 0.9144", \
+            "0.05026, 0.0641, 0.1056, 0.2137, 0.4718, 0.9144", \
+            "0.05055, 0.06433, 0.1057, 0.2139, 0.4719, 0.9143" \
           );
         }
       }
@@ -123,21 +123,21 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_max) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01347, 0.01337, 0.01346, 0.01367, 0.0138, 0.01383", \
-            "0.01318, 0.01306, 0.01314, 0.01338, 0.01356, 0.01363", \
-            "0.01304, 0.01292, 0.01299, 0.01321, 0.01339, 0.01346", \
-            "0.01451, 0.01439, 0.01444, 0.01466, 0.01483, 0.0149", \
-            "0.01799, 0.01786, 0.01791, 0.01811, 0.01828, 0.01835" \
+            "0.01315, 0.01303, 0.0131, 0.01336, 0.01355, 0.01362", \
+            "0.01305, 0.01293, 0.013, 0.01324, 0.01339, 0.01345", \
+            "0.01383, 0.01371, 0.01377, 0.01399, 0.01416, 0.01423", \
+            "0.01529, 0.01517, 0.01524, 0.01545, 0.01562, 0.01569" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01759, 0.01755, 0.01772, 0.01796, 0.01812, 0.01821", \
-            "0.01732, 0.01729, 0.01748, 0.01774, 0.01788, 0.01794", \
-            "0.01719, 0.01715, 0.01734, 0.01761, 0.01775, 0.0178", \
-            "0.01866, 0.01862, 0.0188, 0.01906, 0.0192, 0.01925", \
-            "0.02222, 0.02216, 0.0223, 0.02256, 0.02272, 0.02278" \
+            "0.01759, 0.01755, 0.01772, 0.01796, 0.01811, 0.01821", \
+            "0.01729, 0.01725, 0.01745, 0.01772, 0.01786, 0.01791", \
+            "0.01722, 0.01718, 0.01737, 0.01763, 0.01777, 0.01783", \
+            "0.018, 0.01797, 0.01816, 0.01843, 0.01858, 0.01862", \
+            "0.01952, 0.01948, 0.01963, 0.0199, 0.02006, 0.02012" \
           );
         }
       }

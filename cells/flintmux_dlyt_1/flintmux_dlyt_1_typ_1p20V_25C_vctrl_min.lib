@@ -75,11 +75,11 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "2.74, 2.787, 2.931, 3.175, 3.518, 3.943", \
-            "2.709, 2.758, 2.902, 3.146, 3.489, 3.914", \
-            "2.7, 2.75, 2.893, 3.137, 3.48, 3.905", \
-            "2.807, 2.857, 3, 3.244, 3.587, 4.012", \
-            "3.016, 3.066, 3.209, 3.453, 3.796, 4.221" \
+            "2.739, 2.787, 2.931, 3.174, 3.517, 3.943", \
+            "2.704, 2.754, 2.897, 3.141, 3.484, 3.909", \
+            "2.707, 2.758, 2.901, 3.145, 3.488, 3.913", \
+            "2.823, 2.873, 3.017, 3.26, 3.603, 4.029", \
+            "2.969, 3.019, 3.162, 3.406, 3.749, 4.174" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -87,21 +87,21 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2892, 0.3113, 0.3974, 0.5607, 0.8309, 1.32", \
-            "0.2898, 0.3115, 0.3974, 0.5607, 0.8311, 1.32", \
-            "0.2897, 0.3117, 0.3975, 0.5608, 0.831, 1.32", \
-            "0.29, 0.3117, 0.3976, 0.5609, 0.8312, 1.32", \
-            "0.2901, 0.3118, 0.3976, 0.5609, 0.831, 1.32" \
+            "0.2896, 0.3116, 0.3974, 0.5607, 0.8309, 1.32", \
+            "0.2897, 0.3116, 0.3973, 0.5606, 0.8311, 1.32", \
+            "0.2897, 0.3118, 0.3975, 0.5609, 0.831, 1.32", \
+            "0.2897, 0.3116, 0.3974, 0.5607, 0.8311, 1.32" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "2.772, 2.82, 2.958, 3.185, 3.497, 3.864", \
-            "2.734, 2.784, 2.921, 3.148, 3.461, 3.827", \
-            "2.716, 2.766, 2.904, 3.131, 3.443, 3.809", \
-            "2.773, 2.823, 2.961, 3.188, 3.5, 3.866", \
-            "2.906, 2.956, 3.093, 3.32, 3.632, 3.999" \
+            "2.772, 2.82, 2.958, 3.185, 3.497, 3.863", \
+            "2.729, 2.779, 2.916, 3.143, 3.455, 3.822", \
+            "2.725, 2.775, 2.913, 3.14, 3.452, 3.818", \
+            "2.794, 2.844, 2.981, 3.208, 3.52, 3.887", \
+            "2.873, 2.923, 3.06, 3.287, 3.599, 3.966" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -109,10 +109,10 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2825, 0.3047, 0.3816, 0.5173, 0.725, 1.061", \
-            "0.283, 0.3051, 0.3816, 0.5174, 0.7249, 1.061", \
-            "0.2826, 0.3047, 0.3814, 0.5173, 0.7251, 1.06", \
-            "0.2831, 0.3047, 0.3814, 0.5174, 0.7249, 1.061", \
-            "0.2821, 0.3043, 0.3809, 0.5165, 0.7243, 1.06" \
+            "0.2829, 0.3046, 0.3813, 0.5173, 0.7249, 1.06", \
+            "0.2826, 0.305, 0.3816, 0.5173, 0.7249, 1.061", \
+            "0.283, 0.3051, 0.3817, 0.5174, 0.7249, 1.061", \
+            "0.2829, 0.3048, 0.3813, 0.5171, 0.7248, 1.06" \
           );
         }
       }
@@ -123,21 +123,21 @@ library (flintmux_dlyt_1_typ_1p20V_25C_vctrl_min) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.021, 0.0192, 0.01623, 0.01476, 0.01423, 0.01408", \
-            "0.02084, 0.01906, 0.01609, 0.01462, 0.01409, 0.01394", \
-            "0.02064, 0.01885, 0.01588, 0.01442, 0.01388, 0.01374", \
-            "0.02092, 0.01913, 0.01616, 0.01469, 0.01416, 0.01401", \
-            "0.02207, 0.02029, 0.01732, 0.01585, 0.01531, 0.01517" \
+            "0.02079, 0.01901, 0.01604, 0.01458, 0.01404, 0.01389", \
+            "0.02062, 0.01884, 0.01587, 0.01441, 0.01387, 0.01372", \
+            "0.021, 0.01921, 0.01624, 0.01478, 0.01424, 0.01409", \
+            "0.02181, 0.02002, 0.01705, 0.01558, 0.01505, 0.0149" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02519, 0.02359, 0.02071, 0.01913, 0.01862, 0.01854", \
-            "0.02499, 0.02334, 0.02045, 0.01888, 0.01839, 0.01829", \
+            "0.02519, 0.02356, 0.02071, 0.01913, 0.01862, 0.01854", \
+            "0.02497, 0.02333, 0.02044, 0.01886, 0.01838, 0.01827", \
             "0.02486, 0.02322, 0.02033, 0.01876, 0.01827, 0.01816", \
-            "0.02509, 0.02345, 0.02056, 0.01899, 0.0185, 0.01839", \
-            "0.02604, 0.0244, 0.02151, 0.01995, 0.01947, 0.01935" \
+            "0.02524, 0.0236, 0.02071, 0.01914, 0.01865, 0.01854", \
+            "0.02603, 0.02439, 0.0215, 0.01993, 0.01945, 0.01934" \
           );
         }
       }

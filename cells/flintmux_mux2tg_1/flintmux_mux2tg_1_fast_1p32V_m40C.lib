@@ -99,10 +99,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06436, 0.07297, 0.1004, 0.1705, 0.3278, 0.5902", \
-            "0.1075, 0.1181, 0.1465, 0.217, 0.3749, 0.6366", \
-            "0.175, 0.191, 0.2276, 0.3003, 0.4579, 0.7197", \
-            "0.3263, 0.3527, 0.4179, 0.5232, 0.6977, 0.9661", \
-            "0.4621, 0.496, 0.5838, 0.7302, 0.9441, 1.235" \
+            "0.09093, 0.1001, 0.1277, 0.1983, 0.3566, 0.6184", \
+            "0.1362, 0.148, 0.1772, 0.2476, 0.4053, 0.6672", \
+            "0.2164, 0.2344, 0.275, 0.3492, 0.5076, 0.7696", \
+            "0.2756, 0.2976, 0.3492, 0.433, 0.596, 0.861" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,21 +110,21 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01283, 0.02173, 0.0588, 0.1609, 0.3913, 0.7756", \
-            "0.01874, 0.02675, 0.0607, 0.1616, 0.3919, 0.7757", \
-            "0.03268, 0.04297, 0.07282, 0.1659, 0.393, 0.7763", \
-            "0.07025, 0.08712, 0.1308, 0.2157, 0.422, 0.7905", \
-            "0.1081, 0.13, 0.1892, 0.292, 0.488, 0.8381" \
+            "0.01499, 0.02334, 0.05938, 0.1613, 0.3916, 0.7757", \
+            "0.02232, 0.03021, 0.06204, 0.162, 0.3922, 0.7759", \
+            "0.0399, 0.05098, 0.08001, 0.1692, 0.3948, 0.7772", \
+            "0.055, 0.06863, 0.1022, 0.1845, 0.4049, 0.7838" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06617, 0.07423, 0.09799, 0.1569, 0.2888, 0.509", \
-            "0.109, 0.1188, 0.1441, 0.2038, 0.3363, 0.5555", \
-            "0.1692, 0.1839, 0.2171, 0.2801, 0.4125, 0.6319", \
-            "0.2778, 0.3027, 0.3628, 0.4586, 0.6118, 0.8403", \
-            "0.2997, 0.3322, 0.4145, 0.5487, 0.7429, 0.998" \
+            "0.06617, 0.07424, 0.09799, 0.1569, 0.2888, 0.509", \
+            "0.08994, 0.09849, 0.1228, 0.1823, 0.3154, 0.5346", \
+            "0.1305, 0.1412, 0.1675, 0.2272, 0.3598, 0.5791", \
+            "0.195, 0.2113, 0.2478, 0.3124, 0.4459, 0.6654", \
+            "0.2331, 0.2533, 0.2999, 0.3744, 0.5134, 0.7366" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01166, 0.01903, 0.04805, 0.1286, 0.3116, 0.6169", \
-            "0.01693, 0.02385, 0.05079, 0.1301, 0.3123, 0.6169", \
-            "0.03067, 0.03915, 0.06349, 0.1358, 0.3149, 0.6183", \
-            "0.06891, 0.08327, 0.1193, 0.1886, 0.3503, 0.638", \
-            "0.1075, 0.1269, 0.1767, 0.262, 0.4206, 0.6957" \
+            "0.0134, 0.02056, 0.04895, 0.1291, 0.3119, 0.6168", \
+            "0.02004, 0.02679, 0.05231, 0.1303, 0.3129, 0.6173", \
+            "0.03728, 0.04626, 0.06988, 0.1392, 0.3168, 0.6194", \
+            "0.05255, 0.06367, 0.09093, 0.156, 0.3287, 0.6277" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06723, 0.07585, 0.1033, 0.1735, 0.3308, 0.5927", \
-            "0.1103, 0.1211, 0.1497, 0.2202, 0.3779, 0.6396", \
-            "0.1808, 0.1974, 0.2355, 0.309, 0.4664, 0.7283", \
-            "0.3462, 0.3739, 0.4429, 0.5547, 0.7335, 1.003", \
-            "0.4925, 0.5283, 0.6213, 0.7776, 1.003, 1.299" \
+            "0.09285, 0.102, 0.1296, 0.2003, 0.3589, 0.6206", \
+            "0.1379, 0.1497, 0.1789, 0.2494, 0.4071, 0.669", \
+            "0.2177, 0.2357, 0.2764, 0.3506, 0.5091, 0.7711", \
+            "0.2767, 0.2988, 0.3504, 0.4343, 0.5973, 0.8623" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01287, 0.0218, 0.05885, 0.1609, 0.3913, 0.7756", \
-            "0.01911, 0.02722, 0.06099, 0.1618, 0.3919, 0.7757", \
-            "0.0341, 0.04482, 0.075, 0.1669, 0.3934, 0.7765", \
-            "0.07462, 0.09248, 0.1389, 0.2254, 0.4276, 0.7929", \
-            "0.1149, 0.1383, 0.2017, 0.3105, 0.5054, 0.8483" \
+            "0.01498, 0.02334, 0.05942, 0.1613, 0.3916, 0.7757", \
+            "0.02228, 0.03019, 0.06213, 0.1621, 0.3923, 0.776", \
+            "0.03996, 0.05106, 0.08007, 0.1692, 0.395, 0.7774", \
+            "0.05503, 0.06869, 0.1023, 0.1846, 0.405, 0.784" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06343, 0.07152, 0.09531, 0.1542, 0.286, 0.5058", \
-            "0.1084, 0.1183, 0.1438, 0.2037, 0.3361, 0.5553", \
-            "0.1735, 0.1886, 0.2231, 0.287, 0.4195, 0.639", \
-            "0.2897, 0.3159, 0.3798, 0.4815, 0.6398, 0.8695", \
-            "0.2949, 0.3291, 0.4162, 0.5592, 0.764, 1.025" \
+            "0.08882, 0.09743, 0.1218, 0.1813, 0.3144, 0.5336", \
+            "0.13, 0.1408, 0.1671, 0.2269, 0.3596, 0.579", \
+            "0.1951, 0.2115, 0.248, 0.3127, 0.4463, 0.6659", \
+            "0.2334, 0.2537, 0.3002, 0.3749, 0.5138, 0.7372" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01164, 0.01906, 0.0481, 0.1286, 0.3116, 0.6169", \
-            "0.01732, 0.02428, 0.05115, 0.1304, 0.3125, 0.6169", \
-            "0.03209, 0.04092, 0.0656, 0.137, 0.3155, 0.6186", \
-            "0.07333, 0.08862, 0.127, 0.1978, 0.3572, 0.641", \
-            "0.1144, 0.1353, 0.1888, 0.2791, 0.4378, 0.7071" \
+            "0.01352, 0.02071, 0.04907, 0.1292, 0.312, 0.6168", \
+            "0.02014, 0.02693, 0.05239, 0.1305, 0.313, 0.6174", \
+            "0.03731, 0.0463, 0.06996, 0.1394, 0.317, 0.6195", \
+            "0.05255, 0.0637, 0.09098, 0.1561, 0.3282, 0.6279" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08092, 0.08928, 0.1165, 0.1868, 0.3451, 0.6103", \
-            "0.1122, 0.1206, 0.148, 0.219, 0.3817, 0.6435", \
-            "0.1664, 0.1749, 0.2022, 0.2729, 0.4319, 0.6936", \
-            "0.278, 0.2865, 0.3138, 0.3842, 0.5406, 0.8025", \
-            "0.3441, 0.3526, 0.3799, 0.4504, 0.6092, 0.871" \
+            "0.11, 0.1184, 0.1458, 0.2169, 0.3772, 0.6391", \
+            "0.152, 0.1604, 0.1878, 0.2587, 0.4187, 0.6806", \
+            "0.2279, 0.2364, 0.2638, 0.3345, 0.4926, 0.7544", \
+            "0.2826, 0.2912, 0.3186, 0.3893, 0.5476, 0.8095" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01185, 0.02106, 0.05855, 0.1608, 0.3913, 0.7756", \
-            "0.01174, 0.02109, 0.05858, 0.1609, 0.3915, 0.7757", \
-            "0.01187, 0.02115, 0.05862, 0.1608, 0.3914, 0.7755", \
-            "0.01233, 0.02144, 0.05869, 0.1609, 0.3916, 0.7757", \
-            "0.0127, 0.02167, 0.05876, 0.161, 0.3915, 0.7757" \
+            "0.01175, 0.02108, 0.05856, 0.161, 0.3915, 0.7756", \
+            "0.01185, 0.02115, 0.05862, 0.1609, 0.3914, 0.7755", \
+            "0.01241, 0.0215, 0.05872, 0.161, 0.3916, 0.7757", \
+            "0.01312, 0.02196, 0.05885, 0.161, 0.3916, 0.7757" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08351, 0.09132, 0.1148, 0.1738, 0.3068, 0.5289", \
-            "0.1138, 0.1217, 0.1453, 0.2049, 0.3393, 0.5585", \
-            "0.1664, 0.1743, 0.1978, 0.2571, 0.3892, 0.6084", \
-            "0.2687, 0.2766, 0.3003, 0.3594, 0.4916, 0.7108", \
-            "0.3072, 0.3152, 0.3388, 0.3979, 0.53, 0.749" \
+            "0.1127, 0.1205, 0.1441, 0.2039, 0.3417, 0.5609", \
+            "0.1542, 0.1621, 0.1857, 0.2453, 0.3788, 0.598", \
+            "0.225, 0.233, 0.2567, 0.3161, 0.4495, 0.6685", \
+            "0.2732, 0.2813, 0.3052, 0.3645, 0.4983, 0.7161" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01083, 0.01837, 0.04769, 0.1286, 0.3116, 0.6167", \
-            "0.01079, 0.01842, 0.04771, 0.1288, 0.3119, 0.6168", \
-            "0.01089, 0.01847, 0.04776, 0.1287, 0.3119, 0.6167", \
-            "0.01125, 0.01875, 0.04791, 0.1288, 0.3121, 0.6167", \
-            "0.01154, 0.01896, 0.04795, 0.1286, 0.3119, 0.6168" \
+            "0.01079, 0.01841, 0.04778, 0.1288, 0.312, 0.6169", \
+            "0.01088, 0.01846, 0.04781, 0.1286, 0.312, 0.6169", \
+            "0.01138, 0.01885, 0.0479, 0.1287, 0.3119, 0.6167", \
+            "0.01205, 0.01938, 0.04814, 0.1289, 0.3118, 0.6169" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06563, 0.074, 0.1012, 0.1714, 0.3293, 0.5948", \
-            "0.1041, 0.1127, 0.14, 0.2107, 0.3701, 0.6319", \
-            "0.1835, 0.1934, 0.2213, 0.2918, 0.4483, 0.71", \
-            "0.3333, 0.348, 0.3816, 0.4526, 0.6106, 0.8719", \
-            "0.3886, 0.4069, 0.4485, 0.5234, 0.6814, 0.9432" \
+            "0.09164, 0.1001, 0.1275, 0.1981, 0.3594, 0.6212", \
+            "0.1295, 0.1383, 0.1658, 0.2364, 0.3941, 0.656", \
+            "0.1962, 0.2064, 0.2345, 0.3051, 0.4629, 0.7248", \
+            "0.2422, 0.254, 0.2833, 0.354, 0.5118, 0.7738" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,21 +261,21 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01174, 0.02104, 0.05854, 0.1608, 0.3913, 0.7756", \
-            "0.01274, 0.02173, 0.0588, 0.161, 0.3915, 0.7757", \
-            "0.01715, 0.02512, 0.06, 0.1612, 0.3916, 0.7756", \
-            "0.02934, 0.03862, 0.06799, 0.1634, 0.3924, 0.776", \
-            "0.03989, 0.05127, 0.08105, 0.1693, 0.394, 0.7766" \
+            "0.01214, 0.02135, 0.05869, 0.1609, 0.3914, 0.7756", \
+            "0.01354, 0.02229, 0.05899, 0.1609, 0.3917, 0.7757", \
+            "0.01781, 0.02574, 0.06028, 0.1613, 0.3917, 0.7756", \
+            "0.02182, 0.02989, 0.0621, 0.1619, 0.3919, 0.7758" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06302, 0.07086, 0.0943, 0.1532, 0.2855, 0.5073", \
-            "0.1025, 0.1106, 0.1343, 0.1932, 0.3274, 0.5466", \
-            "0.1819, 0.1911, 0.2161, 0.2753, 0.4064, 0.6256", \
-            "0.3519, 0.3653, 0.3957, 0.4567, 0.5889, 0.8081", \
-            "0.4465, 0.4632, 0.5008, 0.5664, 0.6995, 0.9189" \
+            "0.06303, 0.07086, 0.09431, 0.1532, 0.2855, 0.5073", \
+            "0.08797, 0.09588, 0.1195, 0.1789, 0.3133, 0.5324", \
+            "0.1257, 0.1339, 0.1579, 0.2172, 0.35, 0.5692", \
+            "0.1954, 0.2048, 0.2299, 0.2896, 0.422, 0.6411", \
+            "0.2462, 0.257, 0.2834, 0.3435, 0.4758, 0.6949" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01081, 0.01834, 0.04767, 0.1285, 0.3116, 0.6169", \
-            "0.01168, 0.0191, 0.04803, 0.1287, 0.312, 0.6167", \
-            "0.01578, 0.02264, 0.05008, 0.1293, 0.3121, 0.6169", \
-            "0.02729, 0.03499, 0.0588, 0.133, 0.3137, 0.6175", \
-            "0.03754, 0.04686, 0.07122, 0.1399, 0.3162, 0.6188" \
+            "0.01109, 0.01865, 0.04784, 0.1288, 0.312, 0.6167", \
+            "0.01227, 0.01961, 0.04833, 0.1288, 0.3117, 0.6168", \
+            "0.01615, 0.02303, 0.05032, 0.1296, 0.3122, 0.6169", \
+            "0.01995, 0.02681, 0.0525, 0.1304, 0.3125, 0.6169" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08092, 0.08928, 0.1165, 0.1868, 0.3451, 0.6103", \
-            "0.1122, 0.1206, 0.148, 0.219, 0.3817, 0.6435", \
-            "0.1835, 0.1934, 0.2213, 0.2918, 0.4483, 0.71", \
-            "0.3333, 0.348, 0.3816, 0.4526, 0.6106, 0.8719", \
-            "0.3886, 0.4069, 0.4485, 0.5234, 0.6814, 0.9432" \
+            "0.11, 0.1184, 0.1458, 0.2169, 0.3772, 0.6391", \
+            "0.152, 0.1604, 0.1878, 0.2587, 0.4187, 0.6806", \
+            "0.2279, 0.2364, 0.2638, 0.3345, 0.4926, 0.7544", \
+            "0.2826, 0.2912, 0.3186, 0.3893, 0.5476, 0.8095" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01185, 0.02106, 0.05855, 0.1608, 0.3913, 0.7756", \
-            "0.01274, 0.02173, 0.0588, 0.161, 0.3915, 0.7757", \
-            "0.01715, 0.02512, 0.06, 0.1612, 0.3916, 0.7756", \
-            "0.02934, 0.03862, 0.06799, 0.1634, 0.3924, 0.776", \
-            "0.03989, 0.05127, 0.08105, 0.1693, 0.394, 0.7766" \
+            "0.01214, 0.02135, 0.05869, 0.161, 0.3915, 0.7756", \
+            "0.01354, 0.02229, 0.05899, 0.1609, 0.3917, 0.7757", \
+            "0.01781, 0.02574, 0.06028, 0.1613, 0.3917, 0.7757", \
+            "0.02182, 0.02989, 0.0621, 0.1619, 0.3919, 0.7758" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08351, 0.09132, 0.1148, 0.1738, 0.3068, 0.5289", \
-            "0.1138, 0.1217, 0.1453, 0.2049, 0.3393, 0.5585", \
-            "0.1819, 0.1911, 0.2161, 0.2753, 0.4064, 0.6256", \
-            "0.3519, 0.3653, 0.3957, 0.4567, 0.5889, 0.8081", \
-            "0.4465, 0.4632, 0.5008, 0.5664, 0.6995, 0.9189" \
+            "0.1127, 0.1205, 0.1441, 0.2039, 0.3417, 0.5609", \
+            "0.1542, 0.1621, 0.1857, 0.2453, 0.3788, 0.598", \
+            "0.225, 0.233, 0.2567, 0.3161, 0.4495, 0.6685", \
+            "0.2732, 0.2813, 0.3052, 0.3645, 0.4983, 0.7161" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01083, 0.01837, 0.04769, 0.1286, 0.3116, 0.6169", \
-            "0.01168, 0.0191, 0.04803, 0.1288, 0.312, 0.6168", \
-            "0.01578, 0.02264, 0.05008, 0.1293, 0.3121, 0.6169", \
-            "0.02729, 0.03499, 0.0588, 0.133, 0.3137, 0.6175", \
-            "0.03754, 0.04686, 0.07122, 0.1399, 0.3162, 0.6188" \
+            "0.01109, 0.01865, 0.04784, 0.1288, 0.312, 0.6169", \
+            "0.01227, 0.01961, 0.04833, 0.1288, 0.312, 0.6169", \
+            "0.01615, 0.02303, 0.05032, 0.1296, 0.3122, 0.6169", \
+            "0.01995, 0.02681, 0.0525, 0.1304, 0.3125, 0.6169" \
           );
         }
       }
@@ -345,11 +345,11 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.000232, -0.0000376, 0.0002928, 0.0004915, 0.000494, 0.0006686", \
-            "0.0006001, 0.0006506, 0.0008737, 0.001159, 0.001104, 0.001151", \
-            "0.006589, 0.006371, 0.006354, 0.006557, 0.006804, 0.006905", \
-            "0.03651, 0.03554, 0.03449, 0.0339, 0.03387, 0.03397", \
-            "0.07784, 0.07655, 0.07445, 0.07265, 0.0719, 0.07176" \
+            "-0.000232, -0.00003763, 0.0002928, 0.0004915, 0.0004946, 0.0006686", \
+            "0.00007845, 0.0001893, 0.0004624, 0.0008083, 0.001375, 0.001413", \
+            "0.002577, 0.002537, 0.002653, 0.002888, 0.002872, 0.002935", \
+            "0.01405, 0.01362, 0.01333, 0.01332, 0.01348, 0.01355", \
+            "0.0297, 0.029, 0.02823, 0.02794, 0.02791, 0.02789" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01812, 0.01837, 0.01871, 0.01886, 0.01894, 0.0187", \
-            "0.0189, 0.01899, 0.01928, 0.01955, 0.01951, 0.01955", \
-            "0.02478, 0.02457, 0.02463, 0.02489, 0.02511, 0.02522", \
-            "0.05493, 0.05399, 0.05261, 0.05241, 0.05248, 0.05261", \
-            "0.09661, 0.09539, 0.09272, 0.09134, 0.09053, 0.09023" \
+            "0.01844, 0.01861, 0.01894, 0.01923, 0.01955, 0.01959", \
+            "0.02088, 0.02088, 0.02108, 0.02133, 0.02137, 0.02144", \
+            "0.03253, 0.0321, 0.03186, 0.03194, 0.03214, 0.03226", \
+            "0.04844, 0.04752, 0.04688, 0.0466, 0.04665, 0.04687" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.002927, 0.003124, 0.00346, 0.003659, 0.003634, 0.00381", \
-            "0.00386, 0.003908, 0.004137, 0.004418, 0.00437, 0.004417", \
-            "0.01033, 0.01008, 0.01006, 0.01027, 0.01051, 0.01061", \
-            "0.04252, 0.04153, 0.04027, 0.03969, 0.03959, 0.03957", \
-            "0.08689, 0.08559, 0.08313, 0.08128, 0.08011, 0.07979" \
+            "0.003312, 0.003424, 0.003698, 0.004046, 0.004535, 0.004567", \
+            "0.005858, 0.005816, 0.005941, 0.006167, 0.006146, 0.006211", \
+            "0.01738, 0.01695, 0.01663, 0.01662, 0.01679, 0.01687", \
+            "0.03306, 0.03229, 0.03153, 0.03122, 0.03119, 0.03121" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01473, 0.01499, 0.01533, 0.01547, 0.01562, 0.01515", \
-            "0.01558, 0.01567, 0.01595, 0.01623, 0.01623, 0.01626", \
-            "0.02192, 0.02168, 0.02169, 0.02195, 0.02221, 0.02231", \
-            "0.05441, 0.05341, 0.05197, 0.05131, 0.0513, 0.05166", \
-            "0.09857, 0.09743, 0.09513, 0.09285, 0.09232, 0.092" \
+            "0.01508, 0.01525, 0.01559, 0.01588, 0.01626, 0.01629", \
+            "0.01755, 0.01756, 0.01774, 0.01802, 0.01805, 0.01812", \
+            "0.0292, 0.02879, 0.02859, 0.02867, 0.02887, 0.02899", \
+            "0.04509, 0.04432, 0.04365, 0.0434, 0.04345, 0.04362" \
           );
         }
       }
@@ -396,11 +396,11 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.002699, 0.002934, 0.00326, 0.003414, 0.00344, 0.003453", \
-            "0.00242, 0.002664, 0.002995, 0.003413, 0.003226, 0.003262", \
-            "0.003977, 0.004203, 0.004538, 0.004881, 0.006407, 0.006426", \
-            "0.01269, 0.01288, 0.01321, 0.01364, 0.01277, 0.0129", \
-            "0.02486, 0.02503, 0.02534, 0.02529, 0.0266, 0.02664" \
+            "0.002699, 0.002934, 0.00326, 0.003414, 0.003438, 0.003453", \
+            "0.002428, 0.002669, 0.003, 0.003395, 0.002097, 0.002125", \
+            "0.00373, 0.00396, 0.004294, 0.004239, 0.003843, 0.003848", \
+            "0.01153, 0.01175, 0.01205, 0.01225, 0.01175, 0.01178", \
+            "0.02306, 0.02321, 0.02354, 0.02363, 0.02318, 0.02309" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02792, 0.0282, 0.02852, 0.02868, 0.02866, 0.02922", \
-            "0.02778, 0.02807, 0.02842, 0.02874, 0.02901, 0.02903", \
-            "0.02943, 0.02971, 0.03005, 0.03017, 0.03047, 0.03051", \
-            "0.03849, 0.03874, 0.03906, 0.03932, 0.03811, 0.03813", \
-            "0.05105, 0.05128, 0.05165, 0.05182, 0.05207, 0.052" \
+            "0.02782, 0.0281, 0.02842, 0.02857, 0.02826, 0.02823", \
+            "0.02931, 0.02959, 0.02991, 0.03014, 0.02901, 0.02903", \
+            "0.03738, 0.03753, 0.03793, 0.03802, 0.03723, 0.03728", \
+            "0.04904, 0.04926, 0.04953, 0.04978, 0.05035, 0.04947" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01379, 0.01404, 0.01436, 0.01449, 0.0144, 0.01451", \
-            "0.01372, 0.01391, 0.01423, 0.01461, 0.0152, 0.01523", \
-            "0.01848, 0.01855, 0.01877, 0.01905, 0.01934, 0.01939", \
-            "0.04555, 0.0454, 0.04537, 0.04562, 0.04578, 0.04581", \
-            "0.08288, 0.0825, 0.08214, 0.0823, 0.08247, 0.08258" \
+            "0.01379, 0.01403, 0.01436, 0.01449, 0.0144, 0.01451", \
+            "0.01362, 0.01384, 0.01417, 0.01439, 0.0153, 0.01533", \
+            "0.01538, 0.01554, 0.01584, 0.0161, 0.01562, 0.01573", \
+            "0.02464, 0.02471, 0.0249, 0.02517, 0.02517, 0.0252", \
+            "0.03773, 0.03775, 0.03796, 0.03819, 0.03863, 0.03863" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01253, 0.01283, 0.01315, 0.0133, 0.01339, 0.01298", \
-            "0.01243, 0.01266, 0.01301, 0.01324, 0.01466, 0.01467", \
-            "0.01732, 0.01742, 0.01772, 0.01797, 0.01795, 0.01798", \
-            "0.04395, 0.0438, 0.0439, 0.04413, 0.04429, 0.04436", \
-            "0.08067, 0.08026, 0.08011, 0.08023, 0.08045, 0.08054" \
+            "0.01223, 0.0125, 0.01284, 0.013, 0.01494, 0.01496", \
+            "0.01385, 0.01406, 0.0144, 0.01471, 0.01579, 0.01581", \
+            "0.0229, 0.02299, 0.02329, 0.02354, 0.02403, 0.02407", \
+            "0.03586, 0.03588, 0.03609, 0.03637, 0.03639, 0.03641" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2tg_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008242, 0.008485, 0.00881, 0.008954, 0.008922, 0.008979", \
-            "0.008072, 0.008288, 0.008614, 0.009011, 0.009211, 0.009248", \
-            "0.01123, 0.01138, 0.01166, 0.01197, 0.01287, 0.01291", \
-            "0.02912, 0.02914, 0.02929, 0.02963, 0.02927, 0.02935", \
-            "0.05387, 0.05377, 0.05374, 0.05379, 0.05453, 0.05461" \
+            "0.008242, 0.008484, 0.00881, 0.008954, 0.008921, 0.008983", \
+            "0.008024, 0.008255, 0.008585, 0.008892, 0.008697, 0.008729", \
+            "0.009555, 0.009751, 0.01007, 0.01017, 0.009732, 0.009792", \
+            "0.01809, 0.01823, 0.01848, 0.01871, 0.01846, 0.01849", \
+            "0.03039, 0.03048, 0.03075, 0.03091, 0.03091, 0.03086" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02023, 0.02052, 0.02083, 0.02099, 0.02103, 0.0211", \
-            "0.0201, 0.02037, 0.02071, 0.02099, 0.02183, 0.02185", \
-            "0.02338, 0.02357, 0.02388, 0.02407, 0.02421, 0.02424", \
-            "0.04122, 0.04127, 0.04148, 0.04173, 0.0412, 0.04125", \
-            "0.06586, 0.06577, 0.06588, 0.06602, 0.06626, 0.06627" \
+            "0.02023, 0.02051, 0.02083, 0.02099, 0.02103, 0.0211", \
+            "0.02002, 0.0203, 0.02063, 0.02078, 0.0216, 0.0216", \
+            "0.02158, 0.02182, 0.02216, 0.02242, 0.0224, 0.02242", \
+            "0.03014, 0.03026, 0.03061, 0.03078, 0.03063, 0.03068", \
+            "0.04245, 0.04257, 0.04281, 0.04308, 0.04337, 0.04294" \
           );
         }
       }

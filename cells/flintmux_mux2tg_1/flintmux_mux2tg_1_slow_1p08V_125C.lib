@@ -99,10 +99,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1373, 0.1572, 0.2238, 0.3964, 0.7838, 1.431", \
-            "0.2088, 0.2301, 0.2973, 0.4708, 0.859, 1.506", \
-            "0.346, 0.3741, 0.4449, 0.6182, 1.006, 1.653", \
-            "0.6405, 0.6918, 0.7999, 0.9847, 1.373, 2.019", \
-            "0.8866, 0.9572, 1.112, 1.342, 1.743, 2.392" \
+            "0.1882, 0.2087, 0.2756, 0.4494, 0.8376, 1.485", \
+            "0.2799, 0.3021, 0.3695, 0.543, 0.9314, 1.578", \
+            "0.482, 0.5148, 0.5895, 0.7629, 1.151, 1.798", \
+            "0.6319, 0.676, 0.7675, 0.943, 1.331, 1.977" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02796, 0.05058, 0.1415, 0.3882, 0.9441, 1.871", \
-            "0.03366, 0.05435, 0.1429, 0.3889, 0.9442, 1.87", \
-            "0.05247, 0.07063, 0.1492, 0.3909, 0.9452, 1.871", \
-            "0.1095, 0.1365, 0.2043, 0.411, 0.9514, 1.874", \
-            "0.1657, 0.2042, 0.2901, 0.4731, 0.9753, 1.883" \
+            "0.03066, 0.05236, 0.1422, 0.3884, 0.9441, 1.871", \
+            "0.03727, 0.05686, 0.1435, 0.3891, 0.9443, 1.871", \
+            "0.0657, 0.08338, 0.1547, 0.3921, 0.9462, 1.872", \
+            "0.09446, 0.116, 0.1785, 0.3985, 0.9486, 1.873" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1412, 0.1601, 0.2181, 0.3649, 0.6954, 1.245", \
-            "0.2075, 0.2277, 0.2871, 0.4354, 0.7653, 1.315", \
-            "0.3453, 0.3709, 0.4351, 0.5842, 0.9146, 1.464", \
-            "0.6249, 0.6711, 0.7687, 0.9326, 1.265, 1.814", \
-            "0.8428, 0.9077, 1.049, 1.257, 1.608, 2.161" \
+            "0.1849, 0.2044, 0.2631, 0.4115, 0.7414, 1.291", \
+            "0.2733, 0.2942, 0.3542, 0.5029, 0.833, 1.383", \
+            "0.4651, 0.4946, 0.5624, 0.7117, 1.042, 1.592", \
+            "0.6009, 0.6403, 0.7229, 0.8761, 1.206, 1.756" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02608, 0.04445, 0.1157, 0.3118, 0.7549, 1.493", \
-            "0.03054, 0.04811, 0.1177, 0.3125, 0.7548, 1.493", \
-            "0.04756, 0.06342, 0.1261, 0.3165, 0.7566, 1.494", \
-            "0.1038, 0.126, 0.1814, 0.3423, 0.7662, 1.499", \
-            "0.1615, 0.1941, 0.2645, 0.4103, 0.7997, 1.513" \
+            "0.02812, 0.04613, 0.1167, 0.3124, 0.7549, 1.493", \
+            "0.03364, 0.05057, 0.1188, 0.3135, 0.7553, 1.493", \
+            "0.0596, 0.07479, 0.1323, 0.3182, 0.7584, 1.495", \
+            "0.08807, 0.1056, 0.1564, 0.3269, 0.7615, 1.498" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1455, 0.1655, 0.2321, 0.4047, 0.7928, 1.44", \
-            "0.2144, 0.2358, 0.3032, 0.4766, 0.8647, 1.512", \
-            "0.3534, 0.3823, 0.4541, 0.6276, 1.016, 1.663", \
-            "0.6652, 0.7192, 0.8339, 1.024, 1.413, 2.059", \
-            "0.9358, 1.01, 1.177, 1.421, 1.829, 2.478" \
+            "0.1933, 0.2139, 0.2809, 0.4547, 0.8429, 1.49", \
+            "0.284, 0.3062, 0.3736, 0.5472, 0.9356, 1.583", \
+            "0.4859, 0.5187, 0.5935, 0.767, 1.155, 1.802", \
+            "0.6356, 0.6798, 0.7713, 0.9469, 1.335, 1.982" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02802, 0.05065, 0.1415, 0.3881, 0.944, 1.871", \
-            "0.0341, 0.05481, 0.1432, 0.389, 0.9442, 1.87", \
-            "0.0543, 0.07273, 0.1505, 0.3915, 0.9454, 1.871", \
-            "0.116, 0.1448, 0.2146, 0.4166, 0.953, 1.874", \
-            "0.1771, 0.2184, 0.3106, 0.4926, 0.9833, 1.886" \
+            "0.03089, 0.05251, 0.1423, 0.3886, 0.944, 1.871", \
+            "0.03725, 0.05688, 0.1438, 0.3894, 0.9444, 1.87", \
+            "0.06562, 0.08336, 0.1549, 0.3922, 0.9465, 1.872", \
+            "0.09448, 0.116, 0.1786, 0.3988, 0.9489, 1.874" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1313, 0.1502, 0.2082, 0.355, 0.6854, 1.235", \
-            "0.2034, 0.2237, 0.2833, 0.4315, 0.7614, 1.311", \
-            "0.3461, 0.3724, 0.4374, 0.5872, 0.9178, 1.467", \
-            "0.6463, 0.6952, 0.7986, 0.9677, 1.301, 1.851", \
-            "0.8891, 0.9581, 1.11, 1.332, 1.69, 2.245" \
+            "0.1813, 0.2008, 0.2597, 0.4081, 0.738, 1.288", \
+            "0.2711, 0.2921, 0.3523, 0.5012, 0.8313, 1.381", \
+            "0.4641, 0.4936, 0.5617, 0.7112, 1.042, 1.592", \
+            "0.6006, 0.6401, 0.7228, 0.8762, 1.207, 1.757" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02603, 0.04441, 0.1157, 0.3118, 0.7549, 1.493", \
-            "0.03082, 0.04839, 0.1181, 0.3127, 0.7549, 1.493", \
-            "0.04924, 0.06519, 0.1275, 0.3173, 0.7569, 1.494", \
-            "0.1104, 0.1341, 0.1912, 0.3492, 0.7687, 1.5", \
-            "0.173, 0.2081, 0.2839, 0.4302, 0.8102, 1.517" \
+            "0.02833, 0.04633, 0.1167, 0.3123, 0.7549, 1.493", \
+            "0.03397, 0.05082, 0.1193, 0.3138, 0.7554, 1.493", \
+            "0.05983, 0.07505, 0.1326, 0.3186, 0.7589, 1.495", \
+            "0.08812, 0.1057, 0.1564, 0.3273, 0.762, 1.498" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1868, 0.2067, 0.2732, 0.4463, 0.8371, 1.484", \
-            "0.2311, 0.251, 0.3178, 0.4933, 0.8814, 1.528", \
-            "0.3273, 0.3472, 0.414, 0.5885, 0.9767, 1.624", \
-            "0.5578, 0.5776, 0.6444, 0.8184, 1.207, 1.854", \
-            "0.7539, 0.7738, 0.8406, 1.014, 1.403, 2.05" \
+            "0.2305, 0.2504, 0.3173, 0.4928, 0.8809, 1.528", \
+            "0.3169, 0.3368, 0.4035, 0.5776, 0.9657, 1.613", \
+            "0.4918, 0.5116, 0.5784, 0.753, 1.141, 1.788", \
+            "0.6226, 0.6426, 0.7094, 0.8836, 1.272, 1.919" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0275, 0.05031, 0.1414, 0.3881, 0.9442, 1.87", \
-            "0.02751, 0.05037, 0.1415, 0.3883, 0.9441, 1.871", \
-            "0.02754, 0.05034, 0.1414, 0.3885, 0.9441, 1.871", \
-            "0.02798, 0.0506, 0.1416, 0.3886, 0.9441, 1.87", \
-            "0.02866, 0.05098, 0.1417, 0.3885, 0.9441, 1.87" \
+            "0.02753, 0.05036, 0.1415, 0.3885, 0.944, 1.871", \
+            "0.02753, 0.05037, 0.1414, 0.3884, 0.944, 1.871", \
+            "0.02798, 0.05061, 0.1415, 0.3882, 0.9442, 1.87", \
+            "0.02873, 0.05106, 0.1417, 0.3886, 0.944, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.195, 0.2137, 0.2716, 0.419, 0.7511, 1.301", \
-            "0.2351, 0.2539, 0.312, 0.4618, 0.7917, 1.341", \
-            "0.3318, 0.3505, 0.4087, 0.5578, 0.8877, 1.437", \
-            "0.5577, 0.5765, 0.6346, 0.7827, 1.113, 1.662", \
-            "0.7433, 0.7622, 0.8204, 0.9682, 1.298, 1.848" \
+            "0.2356, 0.2544, 0.3126, 0.462, 0.7919, 1.342", \
+            "0.3253, 0.3441, 0.4022, 0.5512, 0.8812, 1.431", \
+            "0.499, 0.5179, 0.576, 0.7246, 1.055, 1.604", \
+            "0.6229, 0.6419, 0.7002, 0.8486, 1.179, 1.728" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02578, 0.04418, 0.1156, 0.3118, 0.7548, 1.493", \
-            "0.02581, 0.04424, 0.1158, 0.3123, 0.7549, 1.493", \
-            "0.02586, 0.04426, 0.1158, 0.3122, 0.7549, 1.493", \
-            "0.02623, 0.04453, 0.1159, 0.3121, 0.7549, 1.493", \
-            "0.02676, 0.04489, 0.116, 0.3121, 0.7549, 1.493" \
+            "0.02579, 0.04423, 0.1157, 0.3121, 0.7549, 1.493", \
+            "0.02586, 0.04428, 0.1158, 0.3122, 0.7549, 1.493", \
+            "0.02625, 0.0446, 0.1159, 0.3121, 0.755, 1.493", \
+            "0.02695, 0.04511, 0.1161, 0.3123, 0.7549, 1.493" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1458, 0.1657, 0.2323, 0.4053, 0.7955, 1.442", \
-            "0.1965, 0.2164, 0.2832, 0.4573, 0.8455, 1.492", \
-            "0.3233, 0.3438, 0.4106, 0.5838, 0.9721, 1.619", \
-            "0.6616, 0.6888, 0.7588, 0.9324, 1.32, 1.967", \
-            "0.94, 0.9757, 1.054, 1.228, 1.616, 2.263" \
+            "0.1889, 0.2088, 0.2757, 0.4503, 0.8384, 1.485", \
+            "0.2704, 0.2905, 0.3573, 0.5315, 0.9197, 1.567", \
+            "0.4318, 0.4533, 0.5205, 0.6945, 1.083, 1.73", \
+            "0.5475, 0.5713, 0.6395, 0.8133, 1.202, 1.848" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02731, 0.0502, 0.1414, 0.3881, 0.9441, 1.87", \
-            "0.02787, 0.05055, 0.1416, 0.3883, 0.9441, 1.871", \
-            "0.03138, 0.05266, 0.1421, 0.3886, 0.9441, 1.871", \
-            "0.05106, 0.06867, 0.1479, 0.3902, 0.9443, 1.87", \
-            "0.07176, 0.09062, 0.1597, 0.3929, 0.9456, 1.871" \
+            "0.02764, 0.05042, 0.1415, 0.3883, 0.9441, 1.871", \
+            "0.0288, 0.05113, 0.1417, 0.3885, 0.9441, 1.871", \
+            "0.03475, 0.05497, 0.1428, 0.3886, 0.9441, 1.871", \
+            "0.04187, 0.0605, 0.1448, 0.3892, 0.9441, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1377, 0.1565, 0.2143, 0.3614, 0.6915, 1.241", \
-            "0.1927, 0.2115, 0.2695, 0.4174, 0.7473, 1.297", \
-            "0.3199, 0.3395, 0.3983, 0.5457, 0.8757, 1.425", \
-            "0.6566, 0.6821, 0.7459, 0.8951, 1.225, 1.774", \
-            "0.9553, 0.9878, 1.06, 1.21, 1.541, 2.09" \
+            "0.1826, 0.2015, 0.2595, 0.4074, 0.7374, 1.287", \
+            "0.2598, 0.2789, 0.3372, 0.4856, 0.8155, 1.365", \
+            "0.4207, 0.4412, 0.501, 0.6492, 0.9791, 1.529", \
+            "0.541, 0.5635, 0.6249, 0.7737, 1.104, 1.653" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02561, 0.04409, 0.1156, 0.3117, 0.7548, 1.493", \
-            "0.02616, 0.04446, 0.1159, 0.312, 0.7549, 1.493", \
-            "0.0296, 0.04712, 0.1168, 0.3122, 0.7549, 1.493", \
-            "0.04773, 0.06311, 0.1256, 0.3155, 0.7553, 1.493", \
-            "0.0669, 0.08298, 0.1386, 0.3207, 0.758, 1.494" \
+            "0.02595, 0.04432, 0.1157, 0.3121, 0.7549, 1.493", \
+            "0.02697, 0.04512, 0.116, 0.3121, 0.7549, 1.493", \
+            "0.03229, 0.0494, 0.1181, 0.3123, 0.7548, 1.493", \
+            "0.03867, 0.05488, 0.1213, 0.3137, 0.755, 1.493" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1868, 0.2067, 0.2732, 0.4463, 0.8371, 1.484", \
-            "0.2311, 0.251, 0.3178, 0.4933, 0.8814, 1.528", \
-            "0.3273, 0.3472, 0.414, 0.5885, 0.9767, 1.624", \
-            "0.6616, 0.6888, 0.7588, 0.9324, 1.32, 1.967", \
-            "0.94, 0.9757, 1.054, 1.228, 1.616, 2.263" \
+            "0.2305, 0.2504, 0.3173, 0.4928, 0.8809, 1.528", \
+            "0.3169, 0.3368, 0.4035, 0.5776, 0.9657, 1.613", \
+            "0.4918, 0.5116, 0.5784, 0.753, 1.141, 1.788", \
+            "0.6226, 0.6426, 0.7094, 0.8836, 1.272, 1.919" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0275, 0.05031, 0.1414, 0.3881, 0.9442, 1.87", \
-            "0.02787, 0.05055, 0.1416, 0.3883, 0.9441, 1.871", \
-            "0.03138, 0.05266, 0.1421, 0.3886, 0.9441, 1.871", \
-            "0.05106, 0.06867, 0.1479, 0.3902, 0.9443, 1.87", \
-            "0.07176, 0.09062, 0.1597, 0.3929, 0.9456, 1.871" \
+            "0.02764, 0.05042, 0.1415, 0.3885, 0.9441, 1.871", \
+            "0.0288, 0.05113, 0.1417, 0.3885, 0.9441, 1.871", \
+            "0.03475, 0.05497, 0.1428, 0.3886, 0.9442, 1.871", \
+            "0.04187, 0.0605, 0.1448, 0.3892, 0.9441, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.195, 0.2137, 0.2716, 0.419, 0.7511, 1.301", \
-            "0.2351, 0.2539, 0.312, 0.4618, 0.7917, 1.341", \
-            "0.3318, 0.3505, 0.4087, 0.5578, 0.8877, 1.437", \
-            "0.6566, 0.6821, 0.7459, 0.8951, 1.225, 1.774", \
-            "0.9553, 0.9878, 1.06, 1.21, 1.541, 2.09" \
+            "0.2356, 0.2544, 0.3126, 0.462, 0.7919, 1.342", \
+            "0.3253, 0.3441, 0.4022, 0.5512, 0.8812, 1.431", \
+            "0.499, 0.5179, 0.576, 0.7246, 1.055, 1.604", \
+            "0.6229, 0.6419, 0.7002, 0.8486, 1.179, 1.728" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02578, 0.04418, 0.1156, 0.3118, 0.7548, 1.493", \
-            "0.02616, 0.04446, 0.1159, 0.3123, 0.7549, 1.493", \
-            "0.0296, 0.04712, 0.1168, 0.3122, 0.7549, 1.493", \
-            "0.04773, 0.06311, 0.1256, 0.3155, 0.7553, 1.493", \
-            "0.0669, 0.08298, 0.1386, 0.3207, 0.758, 1.494" \
+            "0.02595, 0.04432, 0.1157, 0.3121, 0.7549, 1.493", \
+            "0.02697, 0.04512, 0.116, 0.3122, 0.7549, 1.493", \
+            "0.03229, 0.0494, 0.1181, 0.3123, 0.755, 1.493", \
+            "0.03867, 0.05488, 0.1213, 0.3137, 0.755, 1.493" \
           );
         }
       }
@@ -345,11 +345,11 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.00004321, 0.0001981, 0.0004063, 0.0004907, 0.0004207, 0.0004217", \
-            "-0.0001893, -0.00007675, 0.0001166, 0.0002188, 0.0002596, 0.0002719", \
-            "0.0001283, 0.0001816, 0.0003238, 0.0004629, 0.0005488, 0.0005843", \
-            "0.003334, 0.003253, 0.003284, 0.003416, 0.003544, 0.003619", \
-            "0.008706, 0.008443, 0.008298, 0.008347, 0.008483, 0.008587" \
+            "0.0000432, 0.0001981, 0.0004063, 0.0004907, 0.0004207, 0.0004211", \
+            "-0.0001833, -0.00005785, 0.00014, 0.0003256, 0.0003622, 0.0003712", \
+            "-0.00006091, 0.0000266, 0.0001945, 0.0003508, 0.0004193, 0.0004445", \
+            "0.001346, 0.001354, 0.001441, 0.001582, 0.001682, 0.001738", \
+            "0.003508, 0.003447, 0.003463, 0.003561, 0.003668, 0.003736" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -357,10 +357,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01189, 0.01207, 0.01224, 0.01229, 0.01236, 0.01238", \
-            "0.01168, 0.01183, 0.01203, 0.01206, 0.0121, 0.01211", \
-            "0.01192, 0.01199, 0.01217, 0.01233, 0.01241, 0.01244", \
-            "0.015, 0.01491, 0.01495, 0.01511, 0.01526, 0.01534", \
-            "0.02046, 0.0202, 0.02001, 0.0201, 0.02027, 0.02038" \
+            "0.01171, 0.01187, 0.01206, 0.01214, 0.01216, 0.01218", \
+            "0.01179, 0.01191, 0.0121, 0.01222, 0.01227, 0.01236", \
+            "0.01308, 0.0131, 0.01321, 0.01337, 0.01347, 0.01353", \
+            "0.0152, 0.01514, 0.01517, 0.01529, 0.01541, 0.01548" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.001935, 0.002089, 0.002303, 0.002382, 0.002471, 0.00247", \
-            "0.001767, 0.001882, 0.002077, 0.002167, 0.002207, 0.002216", \
-            "0.002118, 0.002173, 0.002314, 0.002457, 0.002544, 0.002578", \
-            "0.005623, 0.005535, 0.005546, 0.005683, 0.005818, 0.005896", \
-            "0.01154, 0.01123, 0.01101, 0.01107, 0.01122, 0.0113" \
+            "0.001774, 0.0019, 0.002099, 0.002241, 0.002274, 0.002281", \
+            "0.00192, 0.002008, 0.002177, 0.002333, 0.0024, 0.002425", \
+            "0.003353, 0.00336, 0.00345, 0.003587, 0.003689, 0.003745", \
+            "0.005528, 0.005465, 0.005478, 0.005593, 0.005683, 0.005752" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009814, 0.01001, 0.01017, 0.01021, 0.01017, 0.0102", \
-            "0.00961, 0.009754, 0.009965, 0.01001, 0.01005, 0.01006", \
-            "0.009878, 0.009942, 0.01013, 0.01029, 0.01037, 0.0104", \
-            "0.01325, 0.01313, 0.01318, 0.01335, 0.0135, 0.01358", \
-            "0.01922, 0.01895, 0.01874, 0.01876, 0.01892, 0.01909" \
+            "0.009814, 0.01, 0.01017, 0.01021, 0.01017, 0.0102", \
+            "0.009633, 0.009796, 0.009995, 0.01009, 0.01012, 0.01013", \
+            "0.009735, 0.009852, 0.01005, 0.01017, 0.01023, 0.01031", \
+            "0.01104, 0.01106, 0.01118, 0.01133, 0.01144, 0.0115", \
+            "0.01317, 0.01311, 0.01314, 0.01324, 0.01339, 0.01346" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.002297, 0.002453, 0.002654, 0.00272, 0.002814, 0.002817", \
-            "0.001931, 0.002085, 0.002273, 0.002292, 0.002311, 0.002315", \
-            "0.001819, 0.00197, 0.002151, 0.002311, 0.002329, 0.002332", \
-            "0.002662, 0.002799, 0.002979, 0.003245, 0.00325, 0.003269", \
-            "0.004305, 0.004433, 0.004617, 0.004714, 0.004746, 0.004756" \
+            "0.001914, 0.002068, 0.00226, 0.002196, 0.002205, 0.002207", \
+            "0.001827, 0.001977, 0.002169, 0.002265, 0.002288, 0.002292", \
+            "0.002549, 0.002688, 0.002878, 0.003087, 0.003127, 0.003122", \
+            "0.003908, 0.004036, 0.004231, 0.004266, 0.004306, 0.004313" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01811, 0.01829, 0.01846, 0.01856, 0.01842, 0.01845", \
-            "0.01778, 0.01796, 0.01813, 0.0182, 0.01821, 0.01821", \
-            "0.01771, 0.01788, 0.01806, 0.01823, 0.01824, 0.01818", \
-            "0.01849, 0.01866, 0.01884, 0.019, 0.01903, 0.01905", \
-            "0.02009, 0.02025, 0.02043, 0.02044, 0.02047, 0.02066" \
+            "0.01776, 0.01794, 0.01812, 0.01809, 0.0181, 0.0181", \
+            "0.01772, 0.0179, 0.01808, 0.01805, 0.01806, 0.01814", \
+            "0.01843, 0.0186, 0.01879, 0.01879, 0.01881, 0.01881", \
+            "0.01975, 0.01991, 0.0201, 0.02013, 0.02033, 0.02015" \
           );
         }
       }
@@ -422,22 +422,22 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009367, 0.009526, 0.009706, 0.009733, 0.009599, 0.009864", \
-            "0.00888, 0.009029, 0.009225, 0.009363, 0.009386, 0.009393", \
-            "0.008778, 0.008891, 0.009077, 0.00915, 0.009189, 0.009383", \
-            "0.01138, 0.01143, 0.01157, 0.01171, 0.01181, 0.01183", \
-            "0.01654, 0.01654, 0.01662, 0.01677, 0.01688, 0.01693" \
+            "0.009367, 0.009526, 0.009706, 0.009743, 0.009599, 0.009864", \
+            "0.008894, 0.009048, 0.009242, 0.00941, 0.009429, 0.009437", \
+            "0.008771, 0.00891, 0.009107, 0.009307, 0.009338, 0.009202", \
+            "0.009606, 0.009706, 0.009883, 0.01007, 0.01008, 0.01015", \
+            "0.01118, 0.01126, 0.01141, 0.01153, 0.01161, 0.01169" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008702, 0.008898, 0.00908, 0.009163, 0.009112, 0.00912", \
-            "0.008158, 0.008334, 0.008525, 0.008699, 0.008721, 0.008728", \
-            "0.008068, 0.00821, 0.00842, 0.00857, 0.008609, 0.008622", \
-            "0.01071, 0.01077, 0.01094, 0.0111, 0.01118, 0.01121", \
-            "0.01567, 0.01567, 0.0158, 0.01596, 0.01606, 0.01611" \
+            "0.008702, 0.008898, 0.00908, 0.009162, 0.009112, 0.00912", \
+            "0.008177, 0.008359, 0.008543, 0.008673, 0.008694, 0.008701", \
+            "0.008043, 0.008203, 0.008396, 0.008625, 0.00865, 0.008658", \
+            "0.008866, 0.00899, 0.009196, 0.009289, 0.009334, 0.009349", \
+            "0.01043, 0.01053, 0.01073, 0.01087, 0.01092, 0.01095" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005832, 0.005989, 0.00618, 0.006227, 0.006206, 0.006341", \
-            "0.005405, 0.005557, 0.005749, 0.005828, 0.005849, 0.005854", \
-            "0.005299, 0.00543, 0.005614, 0.005731, 0.005759, 0.005857", \
-            "0.007023, 0.007116, 0.007273, 0.007476, 0.007529, 0.007551", \
-            "0.01042, 0.01049, 0.01062, 0.01074, 0.01081, 0.01084" \
+            "0.005832, 0.005989, 0.00618, 0.006232, 0.006206, 0.006341", \
+            "0.005404, 0.005558, 0.005751, 0.005803, 0.005817, 0.005822", \
+            "0.005299, 0.005443, 0.005638, 0.005786, 0.005813, 0.005747", \
+            "0.006078, 0.006197, 0.006381, 0.006576, 0.006603, 0.006635", \
+            "0.007544, 0.007647, 0.007819, 0.007897, 0.00796, 0.008002" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2tg_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01341, 0.01359, 0.01377, 0.01386, 0.01377, 0.01378", \
-            "0.01297, 0.01314, 0.01333, 0.01345, 0.01347, 0.01347", \
-            "0.01289, 0.01305, 0.01324, 0.0134, 0.01343, 0.0134", \
-            "0.0146, 0.01472, 0.01489, 0.01505, 0.0151, 0.01513", \
-            "0.01788, 0.01796, 0.01811, 0.0182, 0.01827, 0.01838" \
+            "0.01297, 0.01315, 0.01333, 0.01338, 0.0134, 0.0134", \
+            "0.01288, 0.01305, 0.01324, 0.01334, 0.01336, 0.0134", \
+            "0.01365, 0.01379, 0.01399, 0.01404, 0.01407, 0.01408", \
+            "0.01509, 0.01522, 0.01541, 0.0155, 0.01563, 0.01555" \
           );
         }
       }

@@ -99,10 +99,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09196, 0.1049, 0.1476, 0.2579, 0.5055, 0.9195", \
-            "0.1498, 0.1644, 0.2077, 0.3185, 0.5667, 0.9794", \
-            "0.2492, 0.2705, 0.3194, 0.4304, 0.678, 1.091", \
-            "0.4565, 0.4944, 0.5797, 0.7137, 0.9665, 1.38", \
-            "0.6392, 0.6892, 0.8091, 0.9928, 1.273, 1.696" \
+            "0.1297, 0.1431, 0.186, 0.297, 0.5455, 0.9583", \
+            "0.1983, 0.214, 0.2576, 0.3686, 0.617, 1.03", \
+            "0.3289, 0.3539, 0.4077, 0.5188, 0.7665, 1.179", \
+            "0.4218, 0.4541, 0.5234, 0.6408, 0.8891, 1.302" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,21 +110,21 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01837, 0.03273, 0.09131, 0.2508, 0.6105, 1.21", \
-            "0.02437, 0.03701, 0.09275, 0.2515, 0.6108, 1.21", \
-            "0.04105, 0.05393, 0.101, 0.2537, 0.6119, 1.21", \
-            "0.08644, 0.1088, 0.1613, 0.2869, 0.6232, 1.215", \
-            "0.1314, 0.1614, 0.2347, 0.3619, 0.6671, 1.236" \
+            "0.02059, 0.03418, 0.09181, 0.2512, 0.6106, 1.21", \
+            "0.02806, 0.03988, 0.09352, 0.2519, 0.6111, 1.21", \
+            "0.05147, 0.06506, 0.1078, 0.2551, 0.6126, 1.211", \
+            "0.07209, 0.08989, 0.1327, 0.2653, 0.6159, 1.213" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09375, 0.1056, 0.1408, 0.2289, 0.4261, 0.7564", \
-            "0.1516, 0.1649, 0.2017, 0.2904, 0.4886, 0.8171", \
-            "0.2494, 0.2684, 0.3116, 0.4018, 0.5996, 0.9282", \
-            "0.4358, 0.4705, 0.5471, 0.6647, 0.8719, 1.202", \
-            "0.5703, 0.6172, 0.7269, 0.8916, 1.133, 1.48" \
+            "0.09376, 0.1056, 0.1408, 0.2289, 0.4261, 0.7564", \
+            "0.1279, 0.1403, 0.1761, 0.2649, 0.463, 0.7916", \
+            "0.1927, 0.2069, 0.2444, 0.3336, 0.5317, 0.8602", \
+            "0.311, 0.3331, 0.3804, 0.4717, 0.6694, 0.9983", \
+            "0.3877, 0.4166, 0.4777, 0.5773, 0.7766, 1.106" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01654, 0.02757, 0.07019, 0.1881, 0.4552, 0.9003", \
-            "0.02158, 0.03188, 0.07276, 0.1892, 0.4557, 0.9003", \
-            "0.03741, 0.04773, 0.08291, 0.1932, 0.4577, 0.9013", \
-            "0.08347, 0.1016, 0.143, 0.2351, 0.4763, 0.9096", \
-            "0.1296, 0.1549, 0.2139, 0.3126, 0.5338, 0.9438" \
+            "0.01828, 0.02905, 0.07111, 0.1887, 0.4555, 0.9003", \
+            "0.02468, 0.03453, 0.07394, 0.19, 0.4562, 0.9005", \
+            "0.04689, 0.05766, 0.09, 0.1955, 0.4588, 0.9029", \
+            "0.06744, 0.08144, 0.1144, 0.209, 0.4639, 0.9054" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09667, 0.1096, 0.1524, 0.2627, 0.5103, 0.9235", \
-            "0.1536, 0.1683, 0.2118, 0.3226, 0.5706, 0.9833", \
-            "0.2559, 0.278, 0.3283, 0.4394, 0.687, 1.1", \
-            "0.4802, 0.5201, 0.6109, 0.7518, 1.007, 1.42", \
-            "0.6824, 0.7352, 0.8631, 1.06, 1.35, 1.776" \
+            "0.1327, 0.1461, 0.1891, 0.3001, 0.5485, 0.9613", \
+            "0.2009, 0.2166, 0.2603, 0.3714, 0.6198, 1.033", \
+            "0.3313, 0.3563, 0.4101, 0.5213, 0.7691, 1.182", \
+            "0.4239, 0.4563, 0.5257, 0.6431, 0.8915, 1.304" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01842, 0.0328, 0.09132, 0.2508, 0.6105, 1.21", \
-            "0.02482, 0.03743, 0.093, 0.2516, 0.6108, 1.21", \
-            "0.0427, 0.05603, 0.1026, 0.2543, 0.6121, 1.211", \
-            "0.09188, 0.1156, 0.1713, 0.2952, 0.626, 1.216", \
-            "0.1401, 0.1721, 0.2511, 0.383, 0.6804, 1.241" \
+            "0.02062, 0.03424, 0.09194, 0.2512, 0.6106, 1.21", \
+            "0.028, 0.03987, 0.09366, 0.252, 0.6111, 1.21", \
+            "0.05144, 0.06507, 0.1078, 0.2552, 0.6128, 1.211", \
+            "0.07215, 0.08994, 0.1327, 0.2654, 0.6161, 1.213" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08849, 0.1003, 0.1356, 0.2236, 0.421, 0.7512", \
-            "0.1497, 0.1632, 0.2002, 0.2889, 0.4871, 0.8156", \
-            "0.2524, 0.2721, 0.3164, 0.4072, 0.6051, 0.9338", \
-            "0.458, 0.4946, 0.5764, 0.7006, 0.911, 1.242", \
-            "0.5991, 0.6488, 0.7664, 0.9435, 1.196, 1.547" \
+            "0.126, 0.1384, 0.1743, 0.2632, 0.4614, 0.79", \
+            "0.1915, 0.2058, 0.2434, 0.3328, 0.5309, 0.8595", \
+            "0.3107, 0.3328, 0.3803, 0.4717, 0.6696, 0.9987", \
+            "0.3879, 0.4168, 0.478, 0.5777, 0.7771, 1.106" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01653, 0.02757, 0.07022, 0.188, 0.4552, 0.9003", \
-            "0.02194, 0.03226, 0.07313, 0.1896, 0.4557, 0.9003", \
-            "0.03902, 0.04966, 0.0846, 0.1944, 0.4583, 0.9017", \
-            "0.08899, 0.1084, 0.1524, 0.2441, 0.4807, 0.9113", \
-            "0.1384, 0.1658, 0.2297, 0.3328, 0.5493, 0.9516" \
+            "0.01846, 0.02922, 0.07132, 0.1887, 0.4555, 0.9003", \
+            "0.02489, 0.03478, 0.07421, 0.1903, 0.4563, 0.9006", \
+            "0.04701, 0.05778, 0.09007, 0.1958, 0.4592, 0.9033", \
+            "0.06749, 0.08145, 0.1146, 0.2093, 0.4642, 0.9059" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1194, 0.1321, 0.1748, 0.2853, 0.5348, 0.9498", \
-            "0.158, 0.1708, 0.2136, 0.3253, 0.5745, 0.9872", \
-            "0.2324, 0.2452, 0.288, 0.3995, 0.65, 1.063", \
-            "0.3982, 0.411, 0.4537, 0.5647, 0.8136, 1.226", \
-            "0.5277, 0.5405, 0.5832, 0.6941, 0.9428, 1.356" \
+            "0.1566, 0.1694, 0.2123, 0.3244, 0.5755, 0.9882", \
+            "0.2187, 0.2315, 0.2743, 0.3861, 0.6368, 1.05", \
+            "0.3345, 0.3473, 0.39, 0.5014, 0.75, 1.163", \
+            "0.4188, 0.4318, 0.4745, 0.5857, 0.8347, 1.247" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0176, 0.03227, 0.09114, 0.2508, 0.6104, 1.21", \
-            "0.01757, 0.03228, 0.09122, 0.251, 0.6105, 1.21", \
-            "0.01764, 0.03234, 0.09122, 0.2509, 0.6107, 1.21", \
-            "0.0181, 0.03259, 0.09127, 0.251, 0.6107, 1.21", \
-            "0.01862, 0.03288, 0.09136, 0.251, 0.6106, 1.21" \
+            "0.01756, 0.03231, 0.09116, 0.2509, 0.6107, 1.21", \
+            "0.01764, 0.0323, 0.09115, 0.2509, 0.6106, 1.21", \
+            "0.0181, 0.0326, 0.09127, 0.2508, 0.6106, 1.21", \
+            "0.01886, 0.033, 0.09141, 0.251, 0.6106, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.125, 0.1367, 0.1717, 0.26, 0.4587, 0.7887", \
-            "0.1616, 0.1732, 0.2084, 0.2978, 0.4979, 0.8265", \
-            "0.2357, 0.2474, 0.2825, 0.3713, 0.5701, 0.8986", \
-            "0.3974, 0.4091, 0.4443, 0.533, 0.7307, 1.059", \
-            "0.5136, 0.5254, 0.5607, 0.649, 0.8469, 1.176" \
+            "0.1617, 0.1733, 0.2086, 0.2977, 0.498, 0.8266", \
+            "0.2257, 0.2373, 0.2725, 0.3616, 0.5611, 0.8897", \
+            "0.3386, 0.3504, 0.3857, 0.4746, 0.6734, 1.001", \
+            "0.418, 0.4299, 0.4653, 0.5542, 0.7524, 1.081" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01601, 0.0271, 0.06997, 0.188, 0.4552, 0.9002", \
-            "0.01597, 0.02713, 0.06998, 0.1883, 0.4553, 0.9003", \
-            "0.01605, 0.02719, 0.07, 0.1883, 0.4552, 0.9003", \
-            "0.01644, 0.0275, 0.07018, 0.1883, 0.4554, 0.9003", \
-            "0.01685, 0.02777, 0.07033, 0.1884, 0.4555, 0.9004" \
+            "0.01599, 0.02717, 0.07008, 0.1881, 0.4555, 0.9003", \
+            "0.01604, 0.02722, 0.0701, 0.1883, 0.4555, 0.9004", \
+            "0.0165, 0.02756, 0.07023, 0.1882, 0.4554, 0.9004", \
+            "0.01719, 0.02808, 0.07041, 0.1883, 0.4555, 0.9004" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09559, 0.1084, 0.151, 0.2616, 0.5105, 0.9219", \
-            "0.1418, 0.1547, 0.1974, 0.3085, 0.5566, 0.9694", \
-            "0.2445, 0.2584, 0.3014, 0.412, 0.6596, 1.072", \
-            "0.5001, 0.5203, 0.5676, 0.6783, 0.9262, 1.338", \
-            "0.6321, 0.6583, 0.7147, 0.8268, 1.075, 1.487" \
+            "0.1312, 0.1441, 0.1868, 0.298, 0.5474, 0.9602", \
+            "0.1893, 0.2023, 0.2452, 0.3564, 0.6055, 1.018", \
+            "0.295, 0.3095, 0.3528, 0.4638, 0.7122, 1.125", \
+            "0.3695, 0.3861, 0.4303, 0.5414, 0.7896, 1.202" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01749, 0.03221, 0.09112, 0.2508, 0.6105, 1.21", \
-            "0.01821, 0.03267, 0.09128, 0.251, 0.6107, 1.21", \
-            "0.02248, 0.03545, 0.09213, 0.2511, 0.6106, 1.21", \
-            "0.03887, 0.05095, 0.09862, 0.2529, 0.6112, 1.21", \
-            "0.05338, 0.06805, 0.1112, 0.2561, 0.6123, 1.211" \
+            "0.01781, 0.03241, 0.09121, 0.251, 0.6107, 1.21", \
+            "0.0192, 0.03327, 0.09142, 0.2511, 0.6107, 1.21", \
+            "0.02449, 0.037, 0.09272, 0.2514, 0.6105, 1.21", \
+            "0.02995, 0.04177, 0.09443, 0.2518, 0.6107, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09029, 0.102, 0.1369, 0.225, 0.4227, 0.7534", \
-            "0.1384, 0.1502, 0.1853, 0.2737, 0.4727, 0.8013", \
-            "0.2411, 0.254, 0.2904, 0.3788, 0.5761, 0.9046", \
-            "0.4949, 0.513, 0.5548, 0.6447, 0.8423, 1.171", \
-            "0.6674, 0.6906, 0.7406, 0.8334, 1.031, 1.36" \
+            "0.1251, 0.1368, 0.172, 0.2609, 0.4591, 0.7877", \
+            "0.1805, 0.1925, 0.228, 0.3167, 0.5149, 0.8435", \
+            "0.2867, 0.3001, 0.3369, 0.426, 0.6238, 0.9524", \
+            "0.3642, 0.3792, 0.4175, 0.5071, 0.7047, 1.033" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01592, 0.02704, 0.06995, 0.188, 0.4552, 0.9004", \
-            "0.01657, 0.02757, 0.07025, 0.1883, 0.4554, 0.9004", \
-            "0.02062, 0.03091, 0.07181, 0.1885, 0.4555, 0.9004", \
-            "0.03553, 0.04536, 0.08065, 0.1926, 0.4567, 0.9005", \
-            "0.04929, 0.06091, 0.09366, 0.1974, 0.4589, 0.902" \
+            "0.0162, 0.0273, 0.07017, 0.1883, 0.4552, 0.9004", \
+            "0.0173, 0.02821, 0.07052, 0.1881, 0.4555, 0.9004", \
+            "0.02189, 0.03208, 0.07276, 0.1887, 0.4554, 0.9004", \
+            "0.02678, 0.03654, 0.07528, 0.19, 0.4557, 0.9005" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1194, 0.1321, 0.1748, 0.2853, 0.5348, 0.9498", \
-            "0.158, 0.1708, 0.2136, 0.3253, 0.5745, 0.9872", \
-            "0.2445, 0.2584, 0.3014, 0.412, 0.6596, 1.072", \
-            "0.5001, 0.5203, 0.5676, 0.6783, 0.9262, 1.338", \
-            "0.6321, 0.6583, 0.7147, 0.8268, 1.075, 1.487" \
+            "0.1566, 0.1694, 0.2123, 0.3244, 0.5755, 0.9882", \
+            "0.2187, 0.2315, 0.2743, 0.3861, 0.6368, 1.05", \
+            "0.3345, 0.3473, 0.39, 0.5014, 0.75, 1.163", \
+            "0.4188, 0.4318, 0.4745, 0.5857, 0.8347, 1.247" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0176, 0.03227, 0.09114, 0.2508, 0.6105, 1.21", \
-            "0.01821, 0.03267, 0.09128, 0.251, 0.6107, 1.21", \
-            "0.02248, 0.03545, 0.09213, 0.2511, 0.6107, 1.21", \
-            "0.03887, 0.05095, 0.09862, 0.2529, 0.6112, 1.21", \
-            "0.05338, 0.06805, 0.1112, 0.2561, 0.6123, 1.211" \
+            "0.01781, 0.03241, 0.09121, 0.251, 0.6107, 1.21", \
+            "0.0192, 0.03327, 0.09142, 0.2511, 0.6107, 1.21", \
+            "0.02449, 0.037, 0.09272, 0.2514, 0.6106, 1.21", \
+            "0.02995, 0.04177, 0.09443, 0.2518, 0.6107, 1.21" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.125, 0.1367, 0.1717, 0.26, 0.4587, 0.7887", \
-            "0.1616, 0.1732, 0.2084, 0.2978, 0.4979, 0.8265", \
-            "0.2411, 0.254, 0.2904, 0.3788, 0.5761, 0.9046", \
-            "0.4949, 0.513, 0.5548, 0.6447, 0.8423, 1.171", \
-            "0.6674, 0.6906, 0.7406, 0.8334, 1.031, 1.36" \
+            "0.1617, 0.1733, 0.2086, 0.2977, 0.498, 0.8266", \
+            "0.2257, 0.2373, 0.2725, 0.3616, 0.5611, 0.8897", \
+            "0.3386, 0.3504, 0.3857, 0.4746, 0.6734, 1.001", \
+            "0.418, 0.4299, 0.4653, 0.5542, 0.7524, 1.081" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01601, 0.0271, 0.06997, 0.188, 0.4552, 0.9004", \
-            "0.01657, 0.02757, 0.07025, 0.1883, 0.4554, 0.9004", \
-            "0.02062, 0.03091, 0.07181, 0.1885, 0.4555, 0.9004", \
-            "0.03553, 0.04536, 0.08065, 0.1926, 0.4567, 0.9005", \
-            "0.04929, 0.06091, 0.09366, 0.1974, 0.4589, 0.902" \
+            "0.0162, 0.0273, 0.07017, 0.1883, 0.4555, 0.9004", \
+            "0.0173, 0.02821, 0.07052, 0.1883, 0.4555, 0.9004", \
+            "0.02189, 0.03208, 0.07276, 0.1887, 0.4554, 0.9004", \
+            "0.02678, 0.03654, 0.07528, 0.19, 0.4557, 0.9005" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0001025, 0.00008102, 0.0003497, 0.0005372, 0.0004724, 0.001292", \
-            "-0.0002064, -0.00009701, 0.0001342, 0.0003783, 0.0006338, 0.0006604", \
-            "0.001213, 0.001221, 0.001359, 0.001547, 0.001706, 0.00177", \
-            "0.01066, 0.01032, 0.01013, 0.01022, 0.01044, 0.01053", \
-            "0.02483, 0.02414, 0.02347, 0.02319, 0.02328, 0.02343" \
+            "-0.0001026, 0.000081, 0.0003497, 0.0005371, 0.0004724, 0.001292", \
+            "-0.0002595, -0.0001197, 0.0001222, 0.0002485, 0.0001412, 0.0001576", \
+            "0.0003679, 0.0004331, 0.0006129, 0.0008063, 0.000909, 0.0009567", \
+            "0.004094, 0.00401, 0.004035, 0.004173, 0.004312, 0.004396", \
+            "0.009387, 0.009141, 0.009014, 0.009067, 0.009183, 0.009258" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01475, 0.01498, 0.01522, 0.01529, 0.01533, 0.01593", \
-            "0.01463, 0.01478, 0.01505, 0.01523, 0.01541, 0.01542", \
-            "0.01595, 0.01598, 0.01616, 0.01639, 0.01654, 0.0166", \
-            "0.02553, 0.02518, 0.025, 0.02513, 0.0253, 0.0255", \
-            "0.04008, 0.0394, 0.03855, 0.03841, 0.03851, 0.03866" \
+            "0.01475, 0.01498, 0.01522, 0.01529, 0.01533, 0.01595", \
+            "0.01461, 0.0148, 0.01507, 0.0153, 0.01505, 0.01508", \
+            "0.01518, 0.01528, 0.01552, 0.0157, 0.01573, 0.01578", \
+            "0.01886, 0.01879, 0.01886, 0.01905, 0.01922, 0.0193", \
+            "0.02427, 0.02402, 0.02391, 0.02399, 0.02414, 0.02427" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.002371, 0.002556, 0.002831, 0.003002, 0.002872, 0.003759", \
-            "0.002331, 0.002441, 0.002675, 0.002911, 0.00314, 0.003164", \
-            "0.003871, 0.003874, 0.004014, 0.00421, 0.004369, 0.004435", \
-            "0.01421, 0.01382, 0.01359, 0.01368, 0.01386, 0.01397", \
-            "0.02959, 0.02892, 0.02804, 0.02769, 0.02773, 0.02786" \
+            "0.00228, 0.002421, 0.002666, 0.0028, 0.002668, 0.00268", \
+            "0.00294, 0.003005, 0.003188, 0.003374, 0.003465, 0.00351", \
+            "0.0067, 0.006614, 0.006647, 0.006786, 0.006912, 0.006998", \
+            "0.01201, 0.01176, 0.01162, 0.01167, 0.01178, 0.01187" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01207, 0.0123, 0.01255, 0.01261, 0.01273, 0.01322", \
-            "0.01197, 0.01212, 0.0124, 0.01258, 0.01277, 0.01277", \
-            "0.0134, 0.01342, 0.0136, 0.01383, 0.01399, 0.01405", \
-            "0.0239, 0.0235, 0.02324, 0.02334, 0.02358, 0.02375", \
-            "0.03971, 0.03888, 0.03807, 0.03777, 0.03784, 0.03799" \
+            "0.01195, 0.01214, 0.01241, 0.01262, 0.01243, 0.01245", \
+            "0.01253, 0.01264, 0.01288, 0.01307, 0.0131, 0.01314", \
+            "0.01624, 0.01617, 0.01623, 0.01641, 0.01661, 0.01669", \
+            "0.02164, 0.0214, 0.02132, 0.02141, 0.02156, 0.02167" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.002521, 0.002718, 0.002977, 0.003137, 0.003031, 0.002992", \
-            "0.002098, 0.002297, 0.002555, 0.002476, 0.002217, 0.002219", \
-            "0.002259, 0.002451, 0.002702, 0.002618, 0.003346, 0.003353", \
-            "0.004959, 0.005129, 0.005382, 0.005531, 0.005878, 0.005912", \
-            "0.009111, 0.009267, 0.009524, 0.009636, 0.01001, 0.01008" \
+            "0.002084, 0.002284, 0.002541, 0.002767, 0.003003, 0.003004", \
+            "0.002253, 0.00245, 0.002701, 0.003052, 0.003026, 0.003035", \
+            "0.004456, 0.004628, 0.00489, 0.005208, 0.005733, 0.005798", \
+            "0.008073, 0.008228, 0.008484, 0.008497, 0.009099, 0.009147" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02262, 0.02286, 0.02309, 0.02318, 0.02321, 0.02294", \
-            "0.02229, 0.02252, 0.02276, 0.02273, 0.02292, 0.02292", \
-            "0.02251, 0.02274, 0.02298, 0.02313, 0.02374, 0.02375", \
-            "0.0253, 0.02551, 0.02576, 0.02596, 0.02632, 0.02544", \
-            "0.0296, 0.0298, 0.03004, 0.03031, 0.03065, 0.03069" \
+            "0.02228, 0.02252, 0.02275, 0.02265, 0.02361, 0.02363", \
+            "0.02255, 0.02277, 0.02301, 0.02304, 0.02264, 0.02267", \
+            "0.02486, 0.02508, 0.02532, 0.02547, 0.02502, 0.02532", \
+            "0.02857, 0.02877, 0.029, 0.02903, 0.02921, 0.02916" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01143, 0.01164, 0.0119, 0.01196, 0.01191, 0.0126", \
-            "0.01091, 0.01108, 0.01134, 0.01171, 0.01109, 0.01106", \
-            "0.01164, 0.01175, 0.01198, 0.01215, 0.01204, 0.01206", \
-            "0.02034, 0.02035, 0.02047, 0.02065, 0.02084, 0.02086", \
-            "0.03378, 0.0337, 0.03376, 0.03391, 0.03407, 0.03416" \
+            "0.01143, 0.01164, 0.0119, 0.01197, 0.01191, 0.0126", \
+            "0.01094, 0.01113, 0.01139, 0.01171, 0.01112, 0.01112", \
+            "0.0112, 0.01134, 0.01161, 0.01183, 0.0121, 0.01211", \
+            "0.01392, 0.01402, 0.01423, 0.01442, 0.0147, 0.01471", \
+            "0.01818, 0.01825, 0.01845, 0.01863, 0.01876, 0.01893" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01051, 0.01076, 0.01099, 0.01118, 0.01101, 0.01139", \
-            "0.009895, 0.01011, 0.01038, 0.01046, 0.01013, 0.01014", \
-            "0.01068, 0.01084, 0.01111, 0.01129, 0.01131, 0.01133", \
-            "0.01912, 0.01914, 0.01933, 0.01954, 0.01966, 0.01971", \
-            "0.03202, 0.03195, 0.03204, 0.03226, 0.03242, 0.03249" \
+            "0.009933, 0.01017, 0.01041, 0.01054, 0.01021, 0.01021", \
+            "0.01012, 0.01032, 0.01058, 0.01065, 0.01087, 0.01088", \
+            "0.01271, 0.01284, 0.01311, 0.01328, 0.01326, 0.01329", \
+            "0.01684, 0.01693, 0.01715, 0.01737, 0.01746, 0.01749" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006976, 0.007179, 0.007438, 0.007548, 0.00747, 0.007796", \
-            "0.006501, 0.006691, 0.006947, 0.007092, 0.006652, 0.006642", \
-            "0.006948, 0.007102, 0.007343, 0.007385, 0.007691, 0.007707", \
-            "0.01265, 0.01274, 0.01292, 0.01309, 0.01336, 0.01338", \
-            "0.02144, 0.02148, 0.02164, 0.02177, 0.02204, 0.02212" \
+            "0.006976, 0.007179, 0.007438, 0.007555, 0.00747, 0.007796", \
+            "0.006513, 0.006709, 0.006964, 0.007239, 0.007062, 0.007062", \
+            "0.006725, 0.006895, 0.007155, 0.007439, 0.007561, 0.007573", \
+            "0.009186, 0.009325, 0.00956, 0.009811, 0.01022, 0.01025", \
+            "0.01313, 0.01324, 0.01347, 0.01356, 0.01393, 0.01404" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2tg_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01657, 0.01681, 0.01704, 0.01718, 0.01711, 0.01716", \
-            "0.01609, 0.01632, 0.01657, 0.0166, 0.01652, 0.01653", \
-            "0.0166, 0.01679, 0.01704, 0.01721, 0.01753, 0.01754", \
-            "0.02221, 0.02233, 0.02254, 0.02275, 0.02299, 0.02257", \
-            "0.03081, 0.03088, 0.03104, 0.03129, 0.03154, 0.03159" \
+            "0.01611, 0.01634, 0.01658, 0.0166, 0.01691, 0.01692", \
+            "0.01633, 0.01654, 0.0168, 0.01684, 0.01676, 0.01678", \
+            "0.01878, 0.01896, 0.01922, 0.01938, 0.01914, 0.0193", \
+            "0.0227, 0.02285, 0.02308, 0.0232, 0.02334, 0.02332" \
           );
         }
       }

@@ -99,10 +99,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.07238, 0.08217, 0.1103, 0.1806, 0.3378, 0.6007", \
-            "0.1204, 0.1325, 0.1622, 0.2326, 0.39, 0.6518", \
-            "0.1971, 0.2143, 0.2527, 0.3253, 0.482, 0.7436", \
-            "0.3688, 0.3949, 0.4602, 0.5652, 0.7367, 1.003", \
-            "0.5262, 0.5585, 0.6444, 0.7891, 1, 1.287" \
+            "0.1014, 0.1119, 0.1404, 0.2109, 0.369, 0.6308", \
+            "0.1533, 0.1667, 0.1975, 0.268, 0.4255, 0.6874", \
+            "0.2497, 0.2689, 0.3121, 0.3867, 0.544, 0.8055", \
+            "0.322, 0.3448, 0.3989, 0.4844, 0.645, 0.9083" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01427, 0.02306, 0.0591, 0.1608, 0.3912, 0.7755", \
-            "0.02082, 0.02927, 0.06199, 0.1617, 0.3918, 0.7756", \
-            "0.03624, 0.04685, 0.07614, 0.1666, 0.3933, 0.7763", \
-            "0.07943, 0.09493, 0.1375, 0.2193, 0.4215, 0.7896", \
-            "0.1236, 0.1427, 0.1989, 0.2988, 0.4894, 0.8365" \
+            "0.01676, 0.02521, 0.05995, 0.161, 0.3915, 0.7755", \
+            "0.02484, 0.03337, 0.06403, 0.1621, 0.3922, 0.7758", \
+            "0.04587, 0.0571, 0.0861, 0.171, 0.395, 0.7773", \
+            "0.06481, 0.07778, 0.1118, 0.1895, 0.4046, 0.783" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.07548, 0.0849, 0.1101, 0.1694, 0.3013, 0.5224", \
-            "0.1237, 0.1349, 0.162, 0.222, 0.3543, 0.5733", \
-            "0.1939, 0.2097, 0.2448, 0.3083, 0.4403, 0.6594", \
-            "0.3292, 0.3539, 0.4141, 0.5094, 0.6602, 0.8861", \
-            "0.3966, 0.4278, 0.5085, 0.6412, 0.8321, 1.083" \
+            "0.1017, 0.1117, 0.1374, 0.1973, 0.3298, 0.5489", \
+            "0.1496, 0.1619, 0.1902, 0.2505, 0.383, 0.6022", \
+            "0.2311, 0.2486, 0.2877, 0.3536, 0.4861, 0.7051", \
+            "0.2829, 0.3039, 0.3529, 0.4295, 0.5667, 0.7882" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01368, 0.02124, 0.04969, 0.1295, 0.3123, 0.6175", \
-            "0.01962, 0.02696, 0.05331, 0.1312, 0.3133, 0.6177", \
-            "0.03519, 0.04386, 0.06796, 0.1379, 0.3158, 0.619", \
-            "0.0791, 0.09223, 0.1271, 0.1934, 0.3511, 0.6378", \
-            "0.1239, 0.1409, 0.1879, 0.2699, 0.4233, 0.6949" \
+            "0.01576, 0.02316, 0.05087, 0.13, 0.313, 0.6176", \
+            "0.0235, 0.03079, 0.05567, 0.1321, 0.3138, 0.6181", \
+            "0.04446, 0.05353, 0.07724, 0.1432, 0.318, 0.6205", \
+            "0.0636, 0.07418, 0.1016, 0.1627, 0.3299, 0.6277" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.07544, 0.08525, 0.1134, 0.1837, 0.341, 0.6046", \
-            "0.1234, 0.1357, 0.1656, 0.2362, 0.3933, 0.6551", \
-            "0.2038, 0.2215, 0.2616, 0.3351, 0.4917, 0.7533", \
-            "0.3933, 0.4208, 0.4903, 0.603, 0.7799, 1.048", \
-            "0.5678, 0.6022, 0.6941, 0.8506, 1.076, 1.37" \
+            "0.1034, 0.1139, 0.1425, 0.2131, 0.3711, 0.6329", \
+            "0.1551, 0.1684, 0.1993, 0.2698, 0.4274, 0.6894", \
+            "0.2512, 0.2704, 0.3137, 0.3883, 0.5457, 0.8073", \
+            "0.3234, 0.3461, 0.4003, 0.4859, 0.6466, 0.91" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01439, 0.02315, 0.05915, 0.1607, 0.3912, 0.7755", \
-            "0.02127, 0.02984, 0.06239, 0.1619, 0.3919, 0.7756", \
-            "0.03787, 0.04889, 0.07881, 0.168, 0.3937, 0.7765", \
-            "0.08482, 0.1014, 0.147, 0.2315, 0.429, 0.7927", \
-            "0.1321, 0.153, 0.2139, 0.3214, 0.512, 0.8503" \
+            "0.01675, 0.02519, 0.06007, 0.1612, 0.3916, 0.7755", \
+            "0.02483, 0.03337, 0.06406, 0.1622, 0.3923, 0.7759", \
+            "0.04592, 0.05716, 0.08616, 0.1711, 0.3952, 0.7775", \
+            "0.06486, 0.07788, 0.1119, 0.1895, 0.4047, 0.7832" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.07272, 0.08217, 0.1074, 0.1667, 0.2985, 0.5191", \
-            "0.1232, 0.1345, 0.1619, 0.222, 0.3542, 0.5733", \
-            "0.1989, 0.2152, 0.2516, 0.3162, 0.4483, 0.6675", \
-            "0.3486, 0.3747, 0.439, 0.5414, 0.6978, 0.9262", \
-            "0.4013, 0.4345, 0.5211, 0.6647, 0.8696, 1.129" \
+            "0.1008, 0.1109, 0.1367, 0.1967, 0.3291, 0.5482", \
+            "0.1494, 0.1618, 0.1902, 0.2506, 0.3832, 0.6024", \
+            "0.2314, 0.249, 0.2882, 0.3541, 0.4868, 0.7059", \
+            "0.2834, 0.3045, 0.3535, 0.4302, 0.5675, 0.7891" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01369, 0.02128, 0.04973, 0.1295, 0.3123, 0.6175", \
-            "0.02003, 0.02741, 0.05372, 0.1315, 0.3135, 0.6177", \
-            "0.0368, 0.04581, 0.07028, 0.1396, 0.3165, 0.6194", \
-            "0.08455, 0.09872, 0.1361, 0.2049, 0.3598, 0.6419", \
-            "0.1326, 0.1513, 0.2025, 0.2909, 0.4452, 0.7104" \
+            "0.01591, 0.02333, 0.05096, 0.1301, 0.313, 0.6176", \
+            "0.02363, 0.03094, 0.05589, 0.1323, 0.314, 0.6182", \
+            "0.04455, 0.05361, 0.07728, 0.1434, 0.3182, 0.6207", \
+            "0.06366, 0.07424, 0.1016, 0.1628, 0.3301, 0.6279" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.08809, 0.09756, 0.1255, 0.1959, 0.3542, 0.6179", \
-            "0.1195, 0.129, 0.157, 0.2281, 0.3888, 0.6508", \
-            "0.174, 0.1835, 0.2115, 0.2822, 0.4424, 0.7044", \
-            "0.2866, 0.2961, 0.3241, 0.3947, 0.552, 0.8138", \
-            "0.3538, 0.3634, 0.3914, 0.462, 0.6193, 0.8813" \
+            "0.1173, 0.1268, 0.1548, 0.226, 0.3871, 0.6489", \
+            "0.1597, 0.1692, 0.1972, 0.2682, 0.4295, 0.6915", \
+            "0.2364, 0.246, 0.2741, 0.3449, 0.5034, 0.7653", \
+            "0.2919, 0.3017, 0.3298, 0.4006, 0.5589, 0.8207" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01317, 0.02216, 0.05876, 0.1607, 0.3912, 0.7755", \
-            "0.01309, 0.02221, 0.05884, 0.1608, 0.3915, 0.7755", \
-            "0.01319, 0.02223, 0.05884, 0.1607, 0.3915, 0.7756", \
-            "0.0136, 0.02257, 0.05888, 0.1609, 0.3915, 0.7755", \
-            "0.01396, 0.02282, 0.05904, 0.1609, 0.3916, 0.7756" \
+            "0.01307, 0.0222, 0.05885, 0.1607, 0.3915, 0.7755", \
+            "0.01317, 0.02224, 0.05884, 0.1609, 0.3915, 0.7756", \
+            "0.01372, 0.02261, 0.05897, 0.1608, 0.3916, 0.7755", \
+            "0.0144, 0.02315, 0.05912, 0.1609, 0.3916, 0.7756" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.09197, 0.1012, 0.1261, 0.1856, 0.3183, 0.5399", \
-            "0.1224, 0.1316, 0.1566, 0.2167, 0.3509, 0.57", \
-            "0.1752, 0.1844, 0.2094, 0.269, 0.401, 0.6202", \
-            "0.2785, 0.2877, 0.3127, 0.3722, 0.5047, 0.7239", \
-            "0.3182, 0.3275, 0.3525, 0.412, 0.5437, 0.7628" \
+            "0.1213, 0.1305, 0.1555, 0.2157, 0.3528, 0.572", \
+            "0.1631, 0.1724, 0.1974, 0.2573, 0.3915, 0.6108", \
+            "0.2347, 0.244, 0.2691, 0.3289, 0.4619, 0.6811", \
+            "0.2838, 0.2931, 0.3183, 0.3781, 0.5111, 0.7306" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01285, 0.02055, 0.0493, 0.1294, 0.3123, 0.6176", \
-            "0.01279, 0.02056, 0.04941, 0.1295, 0.3128, 0.6176", \
-            "0.01287, 0.02064, 0.0494, 0.1295, 0.3128, 0.6176", \
-            "0.01311, 0.02085, 0.04944, 0.1296, 0.3125, 0.6175", \
-            "0.01335, 0.02103, 0.04957, 0.1297, 0.3129, 0.6177" \
+            "0.0128, 0.02058, 0.04932, 0.1295, 0.3125, 0.6173", \
+            "0.01287, 0.02065, 0.04942, 0.1296, 0.3127, 0.6176", \
+            "0.01325, 0.02095, 0.04958, 0.1297, 0.3129, 0.6175", \
+            "0.01379, 0.02137, 0.04977, 0.1297, 0.3129, 0.6176" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.07262, 0.08208, 0.11, 0.1804, 0.3384, 0.6044", \
-            "0.1117, 0.1214, 0.1494, 0.2198, 0.378, 0.6399", \
-            "0.1944, 0.2055, 0.2343, 0.3047, 0.4609, 0.7227", \
-            "0.3537, 0.3696, 0.4049, 0.4758, 0.6331, 0.8946", \
-            "0.4157, 0.435, 0.4783, 0.5533, 0.7104, 0.9718" \
+            "0.0989, 0.1085, 0.1365, 0.2073, 0.3668, 0.6287", \
+            "0.1377, 0.1476, 0.1758, 0.2465, 0.4056, 0.6674", \
+            "0.2074, 0.2188, 0.2479, 0.3185, 0.4767, 0.7385", \
+            "0.256, 0.269, 0.2996, 0.3702, 0.528, 0.7898" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,21 +261,21 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01313, 0.02214, 0.05877, 0.1607, 0.3911, 0.7755", \
-            "0.01403, 0.02284, 0.05906, 0.1609, 0.3915, 0.7756", \
-            "0.01859, 0.02674, 0.06051, 0.1612, 0.3914, 0.7755", \
-            "0.0323, 0.042, 0.07061, 0.164, 0.3923, 0.7757", \
-            "0.04457, 0.05603, 0.08551, 0.1706, 0.3938, 0.7765" \
+            "0.01348, 0.02249, 0.05893, 0.1607, 0.3915, 0.7756", \
+            "0.01478, 0.02347, 0.05921, 0.1609, 0.3913, 0.7754", \
+            "0.01925, 0.02751, 0.06096, 0.1613, 0.3915, 0.7754", \
+            "0.02358, 0.03207, 0.06338, 0.1619, 0.3917, 0.7755" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0713, 0.08052, 0.1054, 0.1647, 0.2971, 0.5192", \
-            "0.1113, 0.1206, 0.1457, 0.2052, 0.3387, 0.5579", \
-            "0.1946, 0.2052, 0.2314, 0.2909, 0.4217, 0.6409", \
-            "0.3746, 0.3893, 0.4216, 0.4832, 0.6152, 0.834", \
-            "0.4766, 0.4942, 0.5337, 0.6, 0.7323, 0.9513" \
+            "0.0713, 0.08052, 0.1055, 0.1647, 0.2971, 0.5192", \
+            "0.09637, 0.1056, 0.1306, 0.1903, 0.3252, 0.5445", \
+            "0.1349, 0.1444, 0.1696, 0.2294, 0.3627, 0.5819", \
+            "0.2083, 0.219, 0.2454, 0.3054, 0.4378, 0.6571", \
+            "0.262, 0.2741, 0.3021, 0.3625, 0.4948, 0.714" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01282, 0.02053, 0.0493, 0.1294, 0.3123, 0.6175", \
-            "0.01346, 0.02111, 0.04955, 0.1296, 0.3126, 0.6175", \
-            "0.01777, 0.0249, 0.05168, 0.1302, 0.3126, 0.6175", \
-            "0.03125, 0.03926, 0.06261, 0.1348, 0.3145, 0.6181", \
-            "0.04329, 0.0526, 0.07678, 0.1428, 0.3172, 0.6195" \
+            "0.01304, 0.02076, 0.0495, 0.1297, 0.3125, 0.6174", \
+            "0.01399, 0.02156, 0.04987, 0.1296, 0.3128, 0.6176", \
+            "0.01814, 0.02534, 0.05207, 0.1305, 0.3128, 0.6176", \
+            "0.02238, 0.02966, 0.05497, 0.1317, 0.313, 0.6176" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.08809, 0.09756, 0.1255, 0.1959, 0.3542, 0.6179", \
-            "0.1195, 0.129, 0.157, 0.2281, 0.3888, 0.6508", \
-            "0.1944, 0.2055, 0.2343, 0.3047, 0.4609, 0.7227", \
-            "0.3537, 0.3696, 0.4049, 0.4758, 0.6331, 0.8946", \
-            "0.4157, 0.435, 0.4783, 0.5533, 0.7104, 0.9718" \
+            "0.1173, 0.1268, 0.1548, 0.226, 0.3871, 0.6489", \
+            "0.1597, 0.1692, 0.1972, 0.2682, 0.4295, 0.6915", \
+            "0.2364, 0.246, 0.2741, 0.3449, 0.5034, 0.7653", \
+            "0.2919, 0.3017, 0.3298, 0.4006, 0.5589, 0.8207" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01317, 0.02216, 0.05877, 0.1607, 0.3912, 0.7755", \
-            "0.01403, 0.02284, 0.05906, 0.1609, 0.3915, 0.7756", \
-            "0.01859, 0.02674, 0.06051, 0.1612, 0.3915, 0.7756", \
-            "0.0323, 0.042, 0.07061, 0.164, 0.3923, 0.7757", \
-            "0.04457, 0.05603, 0.08551, 0.1706, 0.3938, 0.7765" \
+            "0.01348, 0.02249, 0.05893, 0.1607, 0.3915, 0.7756", \
+            "0.01478, 0.02347, 0.05921, 0.1609, 0.3915, 0.7756", \
+            "0.01925, 0.02751, 0.06096, 0.1613, 0.3916, 0.7755", \
+            "0.02358, 0.03207, 0.06338, 0.1619, 0.3917, 0.7756" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.09197, 0.1012, 0.1261, 0.1856, 0.3183, 0.5399", \
-            "0.1224, 0.1316, 0.1566, 0.2167, 0.3509, 0.57", \
-            "0.1946, 0.2052, 0.2314, 0.2909, 0.4217, 0.6409", \
-            "0.3746, 0.3893, 0.4216, 0.4832, 0.6152, 0.834", \
-            "0.4766, 0.4942, 0.5337, 0.6, 0.7323, 0.9513" \
+            "0.1213, 0.1305, 0.1555, 0.2157, 0.3528, 0.572", \
+            "0.1631, 0.1724, 0.1974, 0.2573, 0.3915, 0.6108", \
+            "0.2347, 0.244, 0.2691, 0.3289, 0.4619, 0.6811", \
+            "0.2838, 0.2931, 0.3183, 0.3781, 0.5111, 0.7306" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01285, 0.02055, 0.0493, 0.1294, 0.3123, 0.6176", \
-            "0.01346, 0.02111, 0.04955, 0.1296, 0.3128, 0.6176", \
-            "0.01777, 0.0249, 0.05168, 0.1302, 0.3128, 0.6176", \
-            "0.03125, 0.03926, 0.06261, 0.1348, 0.3145, 0.6181", \
-            "0.04329, 0.0526, 0.07678, 0.1428, 0.3172, 0.6195" \
+            "0.01304, 0.02076, 0.0495, 0.1297, 0.3125, 0.6174", \
+            "0.01399, 0.02156, 0.04987, 0.1296, 0.3128, 0.6176", \
+            "0.01814, 0.02534, 0.05207, 0.1305, 0.3129, 0.6176", \
+            "0.02238, 0.02966, 0.05497, 0.1317, 0.313, 0.6176" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.005116, 0.005419, 0.006068, 0.006493, 0.00678, 0.00667", \
-            "0.005919, 0.005837, 0.006159, 0.006658, 0.006944, 0.007035", \
-            "0.01227, 0.01136, 0.01098, 0.01118, 0.01151, 0.01168", \
-            "0.04556, 0.04293, 0.03979, 0.03825, 0.03804, 0.03787", \
-            "0.0917, 0.08869, 0.08276, 0.07855, 0.07654, 0.07585" \
+            "0.005336, 0.005449, 0.005925, 0.006435, 0.006598, 0.00723", \
+            "0.007974, 0.007659, 0.00771, 0.008063, 0.008268, 0.008407", \
+            "0.02097, 0.01945, 0.01836, 0.0181, 0.01822, 0.01836", \
+            "0.03855, 0.03615, 0.03378, 0.0328, 0.03256, 0.0325" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02347, 0.02389, 0.0246, 0.02498, 0.02521, 0.02561", \
-            "0.02426, 0.02424, 0.0247, 0.02522, 0.02558, 0.02568", \
-            "0.03058, 0.02959, 0.02926, 0.02957, 0.02998, 0.03016", \
-            "0.06396, 0.06133, 0.05774, 0.05656, 0.05598, 0.05651", \
-            "0.1103, 0.1066, 0.1008, 0.09686, 0.09492, 0.09419" \
+            "0.02346, 0.02389, 0.0246, 0.02498, 0.02521, 0.02561", \
+            "0.02369, 0.02392, 0.02454, 0.02501, 0.02496, 0.02506", \
+            "0.02634, 0.02603, 0.02626, 0.02674, 0.0272, 0.02737", \
+            "0.03945, 0.03788, 0.0369, 0.03683, 0.03707, 0.03727", \
+            "0.05721, 0.05478, 0.05239, 0.05152, 0.05143, 0.05166" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.008382, 0.008687, 0.009351, 0.00978, 0.01005, 0.01174", \
-            "0.009258, 0.009183, 0.009481, 0.009982, 0.01024, 0.01033", \
-            "0.01618, 0.0152, 0.01476, 0.01494, 0.01529, 0.01547", \
-            "0.05289, 0.05019, 0.04656, 0.04481, 0.04426, 0.04411", \
-            "0.1033, 0.1001, 0.09393, 0.08922, 0.08648, 0.08543" \
+            "0.008639, 0.008761, 0.00925, 0.009743, 0.0104, 0.01049", \
+            "0.01132, 0.011, 0.01107, 0.01141, 0.01164, 0.01178", \
+            "0.02434, 0.02282, 0.02177, 0.02152, 0.02159, 0.02174", \
+            "0.04192, 0.03952, 0.03723, 0.03617, 0.03592, 0.03589" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02005, 0.02048, 0.02121, 0.02158, 0.02184, 0.02201", \
-            "0.02088, 0.0208, 0.02131, 0.02182, 0.02221, 0.02232", \
-            "0.02773, 0.02666, 0.02627, 0.02659, 0.02697, 0.02716", \
-            "0.0641, 0.06152, 0.05786, 0.05605, 0.05569, 0.05599", \
-            "0.1147, 0.1117, 0.1055, 0.1002, 0.09819, 0.09727" \
+            "0.02005, 0.02048, 0.02121, 0.02158, 0.02182, 0.02201", \
+            "0.02029, 0.02051, 0.02114, 0.02162, 0.02159, 0.02169", \
+            "0.02296, 0.02266, 0.02286, 0.02336, 0.02382, 0.02399", \
+            "0.03615, 0.03456, 0.03348, 0.03339, 0.03374, 0.03393", \
+            "0.05395, 0.05151, 0.04894, 0.04825, 0.04817, 0.04834" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.008091, 0.008491, 0.00917, 0.009561, 0.009576, 0.009728", \
-            "0.007798, 0.008209, 0.008881, 0.00938, 0.009134, 0.009223", \
-            "0.009326, 0.00971, 0.01036, 0.01089, 0.01233, 0.01237", \
-            "0.01801, 0.01833, 0.01895, 0.01953, 0.01811, 0.01826", \
-            "0.03015, 0.03043, 0.03103, 0.03132, 0.03215, 0.03246" \
+            "0.007807, 0.008214, 0.008905, 0.009306, 0.007386, 0.007407", \
+            "0.009106, 0.009488, 0.01014, 0.01058, 0.01001, 0.01003", \
+            "0.01689, 0.0172, 0.01785, 0.01809, 0.01702, 0.01695", \
+            "0.0284, 0.02864, 0.02922, 0.02962, 0.02968, 0.02957" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03328, 0.03379, 0.03449, 0.03485, 0.03492, 0.03572", \
-            "0.03313, 0.03364, 0.03435, 0.0347, 0.03462, 0.03467", \
-            "0.03476, 0.03525, 0.03597, 0.03639, 0.03604, 0.0361", \
-            "0.04372, 0.04415, 0.04488, 0.04535, 0.0443, 0.04432", \
-            "0.05631, 0.0567, 0.05741, 0.05787, 0.05755, 0.05755" \
+            "0.03328, 0.03378, 0.03449, 0.03485, 0.03492, 0.03572", \
+            "0.03317, 0.03368, 0.03439, 0.03483, 0.03441, 0.03447", \
+            "0.0346, 0.0351, 0.03584, 0.03623, 0.03597, 0.036", \
+            "0.04257, 0.04301, 0.04364, 0.04411, 0.04391, 0.04406", \
+            "0.05417, 0.05453, 0.05528, 0.05575, 0.05557, 0.0552" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01935, 0.01977, 0.02045, 0.02078, 0.02085, 0.02112", \
-            "0.01923, 0.01953, 0.02017, 0.02057, 0.02113, 0.02121", \
-            "0.02396, 0.02397, 0.02434, 0.02486, 0.0258, 0.02587", \
-            "0.05133, 0.05064, 0.05033, 0.05052, 0.05098, 0.05115", \
-            "0.08949, 0.08813, 0.08709, 0.08704, 0.08721, 0.08748" \
+            "0.01935, 0.01977, 0.02045, 0.02078, 0.02085, 0.02108", \
+            "0.01914, 0.0195, 0.02017, 0.02066, 0.0213, 0.02138", \
+            "0.02085, 0.02104, 0.02167, 0.02226, 0.02154, 0.02157", \
+            "0.03008, 0.03007, 0.03039, 0.03087, 0.03076, 0.03088", \
+            "0.04319, 0.04297, 0.04304, 0.04341, 0.04394, 0.04393" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01782, 0.01835, 0.01907, 0.01943, 0.01967, 0.02001", \
-            "0.01764, 0.01804, 0.01876, 0.01929, 0.01991, 0.01998", \
-            "0.02252, 0.02258, 0.0231, 0.02359, 0.02407, 0.02415", \
-            "0.04953, 0.04876, 0.04863, 0.04899, 0.04929, 0.04943", \
-            "0.08704, 0.08558, 0.08473, 0.08475, 0.08504, 0.0852" \
+            "0.01746, 0.01794, 0.01866, 0.0192, 0.02041, 0.02046", \
+            "0.01903, 0.01938, 0.02006, 0.0205, 0.02123, 0.02129", \
+            "0.02806, 0.0281, 0.02861, 0.02914, 0.02955, 0.02964", \
+            "0.04107, 0.04085, 0.04117, 0.04167, 0.04179, 0.0419" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01372, 0.01413, 0.01481, 0.01517, 0.01521, 0.01543", \
-            "0.01352, 0.01387, 0.01453, 0.01497, 0.01513, 0.01522", \
-            "0.01664, 0.01684, 0.01735, 0.01787, 0.01906, 0.01912", \
-            "0.03467, 0.03449, 0.03464, 0.03502, 0.03454, 0.03471", \
-            "0.05982, 0.05928, 0.05906, 0.05918, 0.05968, 0.05997" \
+            "0.01372, 0.01413, 0.01481, 0.01517, 0.01521, 0.0154", \
+            "0.01347, 0.01386, 0.01454, 0.01498, 0.01434, 0.01439", \
+            "0.01498, 0.01527, 0.0159, 0.01642, 0.01577, 0.0158", \
+            "0.02348, 0.02363, 0.02412, 0.02448, 0.02389, 0.02392", \
+            "0.03579, 0.03581, 0.03613, 0.03652, 0.03681, 0.03675" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2tg_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02555, 0.02607, 0.02678, 0.02714, 0.02729, 0.02786", \
-            "0.02539, 0.02584, 0.02655, 0.027, 0.02727, 0.02733", \
-            "0.02864, 0.02891, 0.02953, 0.02999, 0.03006, 0.03013", \
-            "0.04662, 0.04646, 0.04676, 0.04717, 0.0468, 0.04688", \
-            "0.07168, 0.07114, 0.07107, 0.07131, 0.0713, 0.07138" \
+            "0.02532, 0.02581, 0.02652, 0.02702, 0.02741, 0.02746", \
+            "0.02681, 0.02724, 0.02795, 0.02836, 0.0286, 0.02865", \
+            "0.03531, 0.03555, 0.03612, 0.03663, 0.03673, 0.03685", \
+            "0.04762, 0.04769, 0.04822, 0.04871, 0.04868, 0.04855" \
           );
         }
       }

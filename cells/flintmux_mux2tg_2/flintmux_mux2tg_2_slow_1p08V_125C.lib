@@ -99,10 +99,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1537, 0.1758, 0.2435, 0.4165, 0.8039, 1.451", \
-            "0.2306, 0.2548, 0.3235, 0.497, 0.8852, 1.532", \
-            "0.3812, 0.4135, 0.4879, 0.6611, 1.049, 1.696", \
-            "0.7081, 0.7639, 0.8782, 1.064, 1.45, 2.095", \
-            "0.981, 1.054, 1.214, 1.447, 1.843, 2.487" \
+            "0.2076, 0.2308, 0.2989, 0.4727, 0.8609, 1.508", \
+            "0.3061, 0.3318, 0.4009, 0.5742, 0.9625, 1.609", \
+            "0.5314, 0.5693, 0.6492, 0.8224, 1.21, 1.856", \
+            "0.7034, 0.7529, 0.8518, 1.028, 1.414, 2.06" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03041, 0.05202, 0.141, 0.3872, 0.9431, 1.869", \
-            "0.03723, 0.05723, 0.1429, 0.388, 0.9432, 1.869", \
-            "0.05827, 0.07721, 0.1523, 0.3906, 0.944, 1.87", \
-            "0.1214, 0.1497, 0.2173, 0.4164, 0.9517, 1.873", \
-            "0.1849, 0.2229, 0.3089, 0.4846, 0.9768, 1.883" \
+            "0.03379, 0.05442, 0.1419, 0.3877, 0.9431, 1.869", \
+            "0.04166, 0.0608, 0.1443, 0.3883, 0.9433, 1.869", \
+            "0.07387, 0.09302, 0.161, 0.393, 0.9456, 1.871", \
+            "0.1066, 0.13, 0.1915, 0.4027, 0.9488, 1.873" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1607, 0.1828, 0.2439, 0.3915, 0.722, 1.272", \
-            "0.2314, 0.2548, 0.3172, 0.4662, 0.7963, 1.346", \
-            "0.3845, 0.4141, 0.4825, 0.6325, 0.9626, 1.512", \
-            "0.6999, 0.7503, 0.8533, 1.019, 1.35, 1.898", \
-            "0.9474, 1.015, 1.159, 1.369, 1.715, 2.265" \
+            "0.2065, 0.2292, 0.2908, 0.4399, 0.77, 1.32", \
+            "0.3021, 0.3266, 0.3899, 0.5392, 0.8694, 1.419", \
+            "0.5202, 0.5545, 0.6281, 0.7789, 1.109, 1.659", \
+            "0.68, 0.7245, 0.8142, 0.9703, 1.299, 1.848" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03043, 0.04898, 0.1189, 0.3136, 0.7563, 1.495", \
-            "0.03518, 0.05307, 0.1211, 0.3142, 0.7564, 1.495", \
-            "0.05443, 0.07106, 0.1321, 0.3187, 0.7579, 1.495", \
-            "0.1178, 0.1408, 0.1959, 0.3511, 0.7696, 1.501", \
-            "0.1828, 0.2147, 0.2843, 0.4237, 0.804, 1.516" \
+            "0.03261, 0.05084, 0.1199, 0.3141, 0.7565, 1.495", \
+            "0.0392, 0.05646, 0.123, 0.3152, 0.7567, 1.495", \
+            "0.0698, 0.08619, 0.1421, 0.3228, 0.7604, 1.497", \
+            "0.1026, 0.1217, 0.1723, 0.3358, 0.7651, 1.5" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1626, 0.1848, 0.2525, 0.4255, 0.8134, 1.46", \
-            "0.2366, 0.2611, 0.3299, 0.5033, 0.8914, 1.538", \
-            "0.3893, 0.4227, 0.4984, 0.6719, 1.06, 1.706", \
-            "0.7364, 0.7951, 0.9169, 1.109, 1.496, 2.141", \
-            "1.039, 1.117, 1.289, 1.539, 1.943, 2.589" \
+            "0.2133, 0.2366, 0.3049, 0.4786, 0.8668, 1.514", \
+            "0.3105, 0.3362, 0.4054, 0.5789, 0.9672, 1.614", \
+            "0.5357, 0.5736, 0.6535, 0.8269, 1.215, 1.861", \
+            "0.7076, 0.7571, 0.8561, 1.033, 1.419, 2.065" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03046, 0.05207, 0.141, 0.3872, 0.9431, 1.869", \
-            "0.0378, 0.05782, 0.1431, 0.3881, 0.9432, 1.869", \
-            "0.0604, 0.0797, 0.1541, 0.3912, 0.9443, 1.87", \
-            "0.129, 0.1593, 0.2298, 0.424, 0.9537, 1.874", \
-            "0.1985, 0.2395, 0.3333, 0.509, 0.9876, 1.886" \
+            "0.03405, 0.05473, 0.142, 0.3876, 0.9431, 1.869", \
+            "0.04168, 0.06083, 0.1443, 0.3886, 0.9433, 1.869", \
+            "0.07379, 0.093, 0.1611, 0.3931, 0.946, 1.871", \
+            "0.1065, 0.13, 0.1915, 0.4028, 0.9493, 1.873" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1508, 0.173, 0.234, 0.3817, 0.712, 1.262", \
-            "0.2273, 0.2508, 0.3135, 0.4623, 0.7925, 1.342", \
-            "0.3857, 0.4161, 0.4856, 0.6363, 0.9666, 1.516", \
-            "0.7247, 0.7778, 0.8872, 1.059, 1.391, 1.939", \
-            "1.003, 1.075, 1.231, 1.458, 1.813, 2.364" \
+            "0.2033, 0.226, 0.2879, 0.4369, 0.767, 1.317", \
+            "0.3006, 0.3252, 0.3887, 0.5382, 0.8685, 1.418", \
+            "0.5199, 0.5544, 0.6282, 0.7792, 1.11, 1.659", \
+            "0.6804, 0.725, 0.8149, 0.9713, 1.301, 1.85" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03041, 0.04895, 0.1189, 0.3135, 0.7563, 1.495", \
-            "0.03557, 0.05341, 0.1215, 0.3145, 0.7564, 1.495", \
-            "0.05637, 0.07317, 0.1341, 0.3198, 0.7583, 1.495", \
-            "0.1253, 0.15, 0.2075, 0.3594, 0.7729, 1.503", \
-            "0.1966, 0.2315, 0.3075, 0.4488, 0.8179, 1.521" \
+            "0.03285, 0.05108, 0.1201, 0.314, 0.7563, 1.495", \
+            "0.03961, 0.0569, 0.1234, 0.3155, 0.7568, 1.495", \
+            "0.07014, 0.08662, 0.1426, 0.3234, 0.7609, 1.497", \
+            "0.1028, 0.122, 0.1725, 0.3363, 0.7657, 1.501" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2033, 0.2254, 0.293, 0.4665, 0.8568, 1.504", \
-            "0.2476, 0.2697, 0.3377, 0.5133, 0.9015, 1.549", \
-            "0.3441, 0.3662, 0.434, 0.6079, 0.9963, 1.643", \
-            "0.5759, 0.598, 0.6658, 0.8399, 1.228, 1.875", \
-            "0.7735, 0.7957, 0.8634, 1.037, 1.426, 2.073" \
+            "0.247, 0.2691, 0.3372, 0.5125, 0.9007, 1.548", \
+            "0.3339, 0.356, 0.4239, 0.5987, 0.987, 1.634", \
+            "0.5101, 0.5322, 0.6001, 0.7748, 1.163, 1.81", \
+            "0.6423, 0.6646, 0.7325, 0.9069, 1.295, 1.942" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02982, 0.05161, 0.1408, 0.3872, 0.9431, 1.87", \
-            "0.02988, 0.05166, 0.141, 0.3876, 0.9431, 1.869", \
-            "0.02982, 0.05159, 0.141, 0.3876, 0.9431, 1.869", \
-            "0.03026, 0.05191, 0.141, 0.3874, 0.9431, 1.869", \
-            "0.03091, 0.05228, 0.1412, 0.3873, 0.9432, 1.869" \
+            "0.0299, 0.05167, 0.1409, 0.3874, 0.9431, 1.869", \
+            "0.02981, 0.05168, 0.141, 0.3876, 0.943, 1.87", \
+            "0.0303, 0.05191, 0.1411, 0.3875, 0.9431, 1.869", \
+            "0.03107, 0.05247, 0.1412, 0.3875, 0.9431, 1.869" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2142, 0.2362, 0.2971, 0.4453, 0.7776, 1.327", \
-            "0.2543, 0.2763, 0.3375, 0.4876, 0.8178, 1.368", \
-            "0.3513, 0.3733, 0.4344, 0.5839, 0.9141, 1.464", \
-            "0.5784, 0.6004, 0.6613, 0.8102, 1.14, 1.69", \
-            "0.7654, 0.7874, 0.8485, 0.997, 1.327, 1.877" \
+            "0.2549, 0.2769, 0.3381, 0.4881, 0.8183, 1.368", \
+            "0.345, 0.367, 0.4281, 0.5777, 0.9079, 1.458", \
+            "0.52, 0.542, 0.6031, 0.7524, 1.083, 1.632", \
+            "0.6452, 0.6672, 0.7284, 0.8775, 1.208, 1.758" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03008, 0.04871, 0.1187, 0.3135, 0.7564, 1.495", \
-            "0.03016, 0.04874, 0.119, 0.314, 0.7564, 1.495", \
-            "0.03012, 0.04883, 0.119, 0.3138, 0.7564, 1.495", \
-            "0.03043, 0.04904, 0.119, 0.3139, 0.7564, 1.495", \
-            "0.03077, 0.04929, 0.1191, 0.3138, 0.7564, 1.495" \
+            "0.03012, 0.04873, 0.119, 0.314, 0.7564, 1.495", \
+            "0.03017, 0.04883, 0.1189, 0.314, 0.7564, 1.495", \
+            "0.03044, 0.04899, 0.119, 0.3137, 0.7565, 1.495", \
+            "0.03095, 0.04944, 0.1192, 0.314, 0.7564, 1.495" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1618, 0.1838, 0.2516, 0.4249, 0.8152, 1.462", \
-            "0.2127, 0.2348, 0.3027, 0.4768, 0.8651, 1.512", \
-            "0.3414, 0.3644, 0.4322, 0.6057, 0.9941, 1.642", \
-            "0.6936, 0.7244, 0.7966, 0.9699, 1.357, 2.005", \
-            "0.9873, 1.027, 1.11, 1.284, 1.671, 2.317" \
+            "0.205, 0.2271, 0.295, 0.4696, 0.8579, 1.505", \
+            "0.2872, 0.3095, 0.3774, 0.5517, 0.9401, 1.587", \
+            "0.4522, 0.4763, 0.5447, 0.7188, 1.107, 1.754", \
+            "0.5727, 0.5994, 0.6691, 0.8428, 1.231, 1.878" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02967, 0.0515, 0.1408, 0.3871, 0.943, 1.869", \
-            "0.03017, 0.05183, 0.141, 0.3875, 0.943, 1.869", \
-            "0.03366, 0.05413, 0.1417, 0.3874, 0.9432, 1.87", \
-            "0.05504, 0.07291, 0.149, 0.389, 0.9433, 1.87", \
-            "0.07821, 0.09817, 0.1646, 0.3932, 0.9444, 1.87" \
+            "0.02998, 0.0517, 0.141, 0.3875, 0.9431, 1.869", \
+            "0.03118, 0.05251, 0.1412, 0.3876, 0.943, 1.869", \
+            "0.0372, 0.05689, 0.1426, 0.3877, 0.9431, 1.869", \
+            "0.04469, 0.06328, 0.145, 0.3881, 0.9431, 1.869" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1565, 0.1785, 0.2393, 0.3873, 0.7178, 1.268", \
-            "0.2114, 0.2334, 0.2943, 0.443, 0.7732, 1.323", \
-            "0.3406, 0.3631, 0.4246, 0.5727, 0.9029, 1.453", \
-            "0.6942, 0.7231, 0.7905, 0.94, 1.27, 1.819", \
-            "1.009, 1.046, 1.123, 1.274, 1.604, 2.153" \
+            "0.2013, 0.2234, 0.2844, 0.4331, 0.7633, 1.313", \
+            "0.2788, 0.301, 0.3622, 0.5112, 0.8414, 1.391", \
+            "0.4438, 0.4672, 0.5295, 0.6784, 1.009, 1.558", \
+            "0.5698, 0.5954, 0.6596, 0.8087, 1.139, 1.689" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03002, 0.04864, 0.1187, 0.3135, 0.7564, 1.495", \
-            "0.03039, 0.04898, 0.119, 0.3139, 0.7564, 1.495", \
-            "0.0331, 0.05104, 0.1197, 0.3139, 0.7564, 1.495", \
-            "0.05315, 0.06916, 0.1302, 0.3169, 0.7566, 1.495", \
-            "0.07533, 0.09227, 0.1468, 0.3243, 0.7592, 1.495" \
+            "0.03023, 0.04881, 0.119, 0.3139, 0.7563, 1.495", \
+            "0.03102, 0.04946, 0.1191, 0.3137, 0.7564, 1.495", \
+            "0.03582, 0.05338, 0.1209, 0.314, 0.7564, 1.495", \
+            "0.04272, 0.0594, 0.1244, 0.3152, 0.7566, 1.495" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2033, 0.2254, 0.293, 0.4665, 0.8568, 1.504", \
-            "0.2476, 0.2697, 0.3377, 0.5133, 0.9015, 1.549", \
-            "0.3441, 0.3662, 0.434, 0.6079, 0.9963, 1.643", \
-            "0.6936, 0.7244, 0.7966, 0.9699, 1.357, 2.005", \
-            "0.9873, 1.027, 1.11, 1.284, 1.671, 2.317" \
+            "0.247, 0.2691, 0.3372, 0.5125, 0.9007, 1.548", \
+            "0.3339, 0.356, 0.4239, 0.5987, 0.987, 1.634", \
+            "0.5101, 0.5322, 0.6001, 0.7748, 1.163, 1.81", \
+            "0.6423, 0.6646, 0.7325, 0.9069, 1.295, 1.942" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02982, 0.05161, 0.1408, 0.3872, 0.9431, 1.87", \
-            "0.03017, 0.05183, 0.141, 0.3876, 0.9431, 1.869", \
-            "0.03366, 0.05413, 0.1417, 0.3876, 0.9432, 1.87", \
-            "0.05504, 0.07291, 0.149, 0.389, 0.9433, 1.87", \
-            "0.07821, 0.09817, 0.1646, 0.3932, 0.9444, 1.87" \
+            "0.02998, 0.0517, 0.141, 0.3875, 0.9431, 1.869", \
+            "0.03118, 0.05251, 0.1412, 0.3876, 0.943, 1.87", \
+            "0.0372, 0.05689, 0.1426, 0.3877, 0.9431, 1.869", \
+            "0.04469, 0.06328, 0.145, 0.3881, 0.9431, 1.869" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2142, 0.2362, 0.2971, 0.4453, 0.7776, 1.327", \
-            "0.2543, 0.2763, 0.3375, 0.4876, 0.8178, 1.368", \
-            "0.3513, 0.3733, 0.4344, 0.5839, 0.9141, 1.464", \
-            "0.6942, 0.7231, 0.7905, 0.94, 1.27, 1.819", \
-            "1.009, 1.046, 1.123, 1.274, 1.604, 2.153" \
+            "0.2549, 0.2769, 0.3381, 0.4881, 0.8183, 1.368", \
+            "0.345, 0.367, 0.4281, 0.5777, 0.9079, 1.458", \
+            "0.52, 0.542, 0.6031, 0.7524, 1.083, 1.632", \
+            "0.6452, 0.6672, 0.7284, 0.8775, 1.208, 1.758" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03008, 0.04871, 0.1187, 0.3135, 0.7564, 1.495", \
-            "0.03039, 0.04898, 0.119, 0.314, 0.7564, 1.495", \
-            "0.0331, 0.05104, 0.1197, 0.3139, 0.7564, 1.495", \
-            "0.05315, 0.06916, 0.1302, 0.3169, 0.7566, 1.495", \
-            "0.07533, 0.09227, 0.1468, 0.3243, 0.7592, 1.495" \
+            "0.03023, 0.04881, 0.119, 0.314, 0.7564, 1.495", \
+            "0.03102, 0.04946, 0.1191, 0.314, 0.7564, 1.495", \
+            "0.03582, 0.05338, 0.1209, 0.314, 0.7565, 1.495", \
+            "0.04272, 0.0594, 0.1244, 0.3152, 0.7566, 1.495" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.003285, 0.003579, 0.004007, 0.004206, 0.004377, 0.004392", \
-            "0.003001, 0.003207, 0.003583, 0.003897, 0.004009, 0.004045", \
-            "0.003267, 0.003326, 0.00357, 0.003846, 0.004028, 0.004107", \
-            "0.006585, 0.006199, 0.006096, 0.006263, 0.00648, 0.00662", \
-            "0.01243, 0.01156, 0.01095, 0.01093, 0.01111, 0.01122" \
+            "0.00301, 0.003244, 0.003633, 0.003837, 0.003923, 0.003949", \
+            "0.003063, 0.003213, 0.003528, 0.00381, 0.003961, 0.00402", \
+            "0.004469, 0.004402, 0.004527, 0.004765, 0.004967, 0.005085", \
+            "0.006805, 0.006504, 0.006422, 0.006564, 0.006759, 0.006895" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01515, 0.01551, 0.01594, 0.01608, 0.01625, 0.01622", \
-            "0.01491, 0.01517, 0.01561, 0.01582, 0.01591, 0.01595", \
-            "0.01513, 0.0152, 0.01552, 0.01585, 0.01602, 0.0161", \
-            "0.01831, 0.0179, 0.01779, 0.018, 0.01825, 0.0184", \
-            "0.02418, 0.02326, 0.02263, 0.02255, 0.02274, 0.023" \
+            "0.01515, 0.01551, 0.01594, 0.01609, 0.01625, 0.01622", \
+            "0.01493, 0.01524, 0.01567, 0.01579, 0.01587, 0.01589", \
+            "0.01496, 0.01516, 0.01556, 0.01583, 0.01596, 0.01602", \
+            "0.01627, 0.01621, 0.01638, 0.01667, 0.0169, 0.01701", \
+            "0.01856, 0.01824, 0.01818, 0.01837, 0.01859, 0.01874" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.005261, 0.005557, 0.006002, 0.006193, 0.006383, 0.006391", \
-            "0.005027, 0.005227, 0.00561, 0.005919, 0.006027, 0.006061", \
-            "0.005318, 0.005359, 0.005612, 0.005887, 0.006072, 0.006149", \
-            "0.009002, 0.008556, 0.008406, 0.008569, 0.008791, 0.008937", \
-            "0.01557, 0.01458, 0.01385, 0.01377, 0.01394, 0.01408" \
+            "0.005028, 0.005265, 0.005664, 0.005854, 0.005938, 0.005961", \
+            "0.005094, 0.005253, 0.005568, 0.005849, 0.006, 0.006057", \
+            "0.00652, 0.006467, 0.00658, 0.006819, 0.007023, 0.007139", \
+            "0.008864, 0.008564, 0.008495, 0.008643, 0.008822, 0.008958" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01307, 0.01345, 0.01389, 0.01402, 0.01414, 0.01414", \
-            "0.0128, 0.01307, 0.01351, 0.01372, 0.01381, 0.01384", \
-            "0.01304, 0.01311, 0.01342, 0.01376, 0.01394, 0.01401", \
-            "0.01655, 0.01611, 0.01596, 0.01617, 0.01642, 0.01657", \
-            "0.02317, 0.02223, 0.02145, 0.02133, 0.02152, 0.02175" \
+            "0.01283, 0.01313, 0.01358, 0.01371, 0.01379, 0.0138", \
+            "0.01287, 0.01306, 0.01347, 0.01374, 0.01388, 0.01393", \
+            "0.01419, 0.01411, 0.0143, 0.0146, 0.01482, 0.01493", \
+            "0.01649, 0.01617, 0.01609, 0.01627, 0.01653, 0.01666" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.005559, 0.005858, 0.006274, 0.006459, 0.006472, 0.00649", \
-            "0.00519, 0.005487, 0.005894, 0.006117, 0.006171, 0.006186", \
-            "0.005071, 0.005364, 0.005774, 0.005921, 0.005992, 0.006014", \
-            "0.005902, 0.006171, 0.006557, 0.006826, 0.006814, 0.006888", \
-            "0.007522, 0.007781, 0.008154, 0.008259, 0.008369, 0.008394" \
+            "0.005174, 0.005471, 0.005874, 0.006073, 0.006124, 0.006139", \
+            "0.00508, 0.005371, 0.005759, 0.005953, 0.006007, 0.006022", \
+            "0.005795, 0.006067, 0.006465, 0.006601, 0.006604, 0.006662", \
+            "0.007148, 0.007398, 0.007776, 0.007906, 0.008013, 0.008037" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02139, 0.02175, 0.02216, 0.02236, 0.02233, 0.02231", \
-            "0.02106, 0.02142, 0.02184, 0.02211, 0.02216, 0.02218", \
-            "0.02098, 0.02134, 0.02176, 0.02192, 0.02199, 0.02205", \
-            "0.02174, 0.02208, 0.02251, 0.02268, 0.02279, 0.02276", \
-            "0.02335, 0.02364, 0.02407, 0.02429, 0.02437, 0.02436" \
+            "0.02139, 0.02176, 0.02216, 0.02236, 0.02233, 0.02231", \
+            "0.02104, 0.0214, 0.02182, 0.022, 0.02202, 0.02206", \
+            "0.021, 0.02136, 0.02177, 0.02196, 0.022, 0.022", \
+            "0.02169, 0.02203, 0.02243, 0.02268, 0.02271, 0.02276", \
+            "0.02298, 0.0233, 0.02374, 0.02392, 0.02402, 0.0241" \
           );
         }
       }
@@ -423,10 +423,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01274, 0.01305, 0.01348, 0.01358, 0.01378, 0.01374", \
-            "0.01225, 0.01253, 0.01294, 0.01298, 0.01306, 0.01304", \
-            "0.01209, 0.01232, 0.0127, 0.01287, 0.01297, 0.01299", \
-            "0.01464, 0.0147, 0.01493, 0.01524, 0.0154, 0.01551", \
-            "0.01979, 0.01971, 0.01981, 0.02005, 0.02028, 0.02039" \
+            "0.01226, 0.01256, 0.01296, 0.013, 0.0131, 0.01306", \
+            "0.01211, 0.01237, 0.01277, 0.01291, 0.01299, 0.01316", \
+            "0.01289, 0.01306, 0.0134, 0.01374, 0.01384, 0.01391", \
+            "0.01444, 0.01456, 0.01486, 0.01513, 0.01534, 0.0154" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01192, 0.01232, 0.01275, 0.01295, 0.01296, 0.01298", \
-            "0.01138, 0.01173, 0.01216, 0.01233, 0.01238, 0.0124", \
-            "0.01125, 0.01151, 0.01194, 0.0122, 0.01229, 0.01233", \
-            "0.01385, 0.01392, 0.01423, 0.01456, 0.01473, 0.01481", \
-            "0.01883, 0.01873, 0.01889, 0.01919, 0.0194, 0.0195" \
+            "0.01139, 0.01176, 0.01218, 0.01231, 0.01237, 0.01238", \
+            "0.01123, 0.01156, 0.01199, 0.01229, 0.01235, 0.01237", \
+            "0.01202, 0.01225, 0.01267, 0.01294, 0.01305, 0.01309", \
+            "0.01356, 0.01372, 0.0141, 0.01442, 0.01456, 0.01461" \
           );
         }
       }
@@ -448,21 +448,21 @@ library (flintmux_mux2tg_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.009151, 0.009455, 0.009875, 0.01002, 0.01012, 0.01012", \
-            "0.008718, 0.009011, 0.009414, 0.009547, 0.009617, 0.009614", \
-            "0.008582, 0.00884, 0.009235, 0.009394, 0.00948, 0.009502", \
-            "0.01027, 0.01043, 0.01075, 0.01103, 0.01111, 0.0112", \
-            "0.01366, 0.01374, 0.01398, 0.01415, 0.01432, 0.01439" \
+            "0.008717, 0.009013, 0.009417, 0.009535, 0.009612, 0.009601", \
+            "0.008595, 0.008873, 0.009263, 0.009433, 0.009497, 0.009591", \
+            "0.009344, 0.009565, 0.009932, 0.01017, 0.01022, 0.01029", \
+            "0.01079, 0.01098, 0.01132, 0.01152, 0.01168, 0.01172" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01666, 0.01703, 0.01745, 0.01765, 0.01765, 0.01765", \
-            "0.01622, 0.01657, 0.017, 0.01722, 0.01727, 0.01729", \
-            "0.01612, 0.01643, 0.01685, 0.01706, 0.01714, 0.01719", \
-            "0.0178, 0.018, 0.01837, 0.01862, 0.01876, 0.01879", \
-            "0.02109, 0.02118, 0.02148, 0.02174, 0.02188, 0.02193" \
+            "0.01666, 0.01704, 0.01745, 0.01765, 0.01765, 0.01765", \
+            "0.01622, 0.01658, 0.017, 0.01716, 0.01719, 0.01722", \
+            "0.01612, 0.01646, 0.01688, 0.01712, 0.01718, 0.01719", \
+            "0.01685, 0.01714, 0.01755, 0.01781, 0.01788, 0.01792", \
+            "0.01827, 0.01851, 0.01892, 0.01917, 0.01929, 0.01935" \
           );
         }
       }

@@ -99,10 +99,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1029, 0.1173, 0.1607, 0.2713, 0.5189, 0.932", \
-            "0.1661, 0.1828, 0.2273, 0.338, 0.5859, 0.9987", \
-            "0.2768, 0.3007, 0.3526, 0.4635, 0.7108, 1.123", \
-            "0.5095, 0.5487, 0.6364, 0.771, 1.021, 1.432", \
-            "0.7148, 0.7644, 0.8846, 1.068, 1.344, 1.763" \
+            "0.1433, 0.1585, 0.2022, 0.3132, 0.5614, 0.9742", \
+            "0.219, 0.2371, 0.2824, 0.3932, 0.6414, 1.054", \
+            "0.3695, 0.3972, 0.4548, 0.5661, 0.8132, 1.226", \
+            "0.4801, 0.5148, 0.5887, 0.7073, 0.9538, 1.366" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02012, 0.03388, 0.09111, 0.2503, 0.6099, 1.209", \
-            "0.02703, 0.03964, 0.09332, 0.251, 0.6102, 1.209", \
-            "0.04539, 0.05915, 0.1045, 0.2541, 0.6115, 1.21", \
-            "0.09634, 0.1181, 0.1705, 0.2908, 0.6231, 1.214", \
-            "0.1482, 0.1759, 0.2474, 0.3705, 0.6681, 1.235" \
+            "0.02281, 0.03593, 0.09181, 0.2507, 0.6101, 1.209", \
+            "0.03133, 0.04343, 0.09478, 0.2515, 0.6104, 1.21", \
+            "0.05774, 0.07243, 0.114, 0.2565, 0.6124, 1.211", \
+            "0.08232, 0.1005, 0.1437, 0.2695, 0.6163, 1.213" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1071, 0.121, 0.1584, 0.2472, 0.4444, 0.775", \
-            "0.1701, 0.1856, 0.2247, 0.3143, 0.5121, 0.8407", \
-            "0.281, 0.3025, 0.3489, 0.4404, 0.6377, 0.9661", \
-            "0.4947, 0.5306, 0.6095, 0.7278, 0.9325, 1.261", \
-            "0.6611, 0.7076, 0.8175, 0.9814, 1.219, 1.561" \
+            "0.1435, 0.158, 0.196, 0.2851, 0.4834, 0.812", \
+            "0.2163, 0.233, 0.2731, 0.3631, 0.5611, 0.8896", \
+            "0.3562, 0.3811, 0.4327, 0.5257, 0.723, 1.051", \
+            "0.4516, 0.4829, 0.5486, 0.651, 0.8489, 1.177" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0196, 0.03087, 0.07273, 0.1896, 0.4564, 0.9016", \
-            "0.02511, 0.03582, 0.07578, 0.1907, 0.4569, 0.9015", \
-            "0.04303, 0.05411, 0.08879, 0.1966, 0.4592, 0.9027", \
-            "0.0953, 0.1129, 0.1538, 0.2421, 0.4787, 0.9111", \
-            "0.1485, 0.1718, 0.2287, 0.3239, 0.5377, 0.9442" \
+            "0.02157, 0.03259, 0.07382, 0.1902, 0.4567, 0.9016", \
+            "0.02922, 0.03953, 0.0779, 0.1919, 0.4574, 0.9018", \
+            "0.05525, 0.06694, 0.09898, 0.2007, 0.461, 0.9044", \
+            "0.08002, 0.09438, 0.1278, 0.2176, 0.467, 0.9075" \
           );
         }
       }
@@ -148,21 +148,21 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.108, 0.1225, 0.1659, 0.2765, 0.524, 0.9376", \
-            "0.1701, 0.187, 0.2318, 0.3425, 0.5902, 1.003", \
-            "0.2843, 0.3091, 0.3625, 0.4738, 0.721, 1.133", \
-            "0.5373, 0.5785, 0.6723, 0.8151, 1.068, 1.479", \
-            "0.7686, 0.821, 0.9503, 1.15, 1.439, 1.861" \
+            "0.1465, 0.1617, 0.2056, 0.3166, 0.5648, 0.9776", \
+            "0.2218, 0.2399, 0.2852, 0.3962, 0.6444, 1.057", \
+            "0.3721, 0.3999, 0.4575, 0.5689, 0.8161, 1.229", \
+            "0.4826, 0.5173, 0.5912, 0.71, 0.9566, 1.369" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02018, 0.03397, 0.09114, 0.2502, 0.6099, 1.209", \
-            "0.02756, 0.04023, 0.09369, 0.2511, 0.6102, 1.209", \
-            "0.04726, 0.06153, 0.1067, 0.2548, 0.6118, 1.21", \
-            "0.1029, 0.1261, 0.1824, 0.3018, 0.6271, 1.216", \
-            "0.1591, 0.1891, 0.2672, 0.3969, 0.6856, 1.242" \
+            "0.02018, 0.03397, 0.09113, 0.2502, 0.6099, 1.209", \
+            "0.0229, 0.03607, 0.092, 0.2508, 0.6101, 1.209", \
+            "0.03127, 0.04344, 0.09487, 0.2516, 0.6106, 1.209", \
+            "0.05772, 0.07245, 0.1141, 0.2567, 0.6127, 1.211", \
+            "0.0823, 0.1006, 0.1437, 0.2696, 0.6165, 1.213" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1019, 0.1158, 0.1533, 0.242, 0.4394, 0.7691", \
-            "0.1683, 0.184, 0.2233, 0.313, 0.5107, 0.8392", \
-            "0.2844, 0.3067, 0.3543, 0.4463, 0.644, 0.9724", \
-            "0.521, 0.559, 0.6434, 0.7693, 0.9778, 1.307", \
-            "0.706, 0.7556, 0.8742, 1.053, 1.305, 1.652" \
+            "0.1419, 0.1564, 0.1945, 0.2837, 0.482, 0.8106", \
+            "0.2155, 0.2323, 0.2726, 0.3628, 0.5608, 0.8893", \
+            "0.3563, 0.3813, 0.433, 0.5262, 0.7237, 1.052", \
+            "0.4521, 0.4835, 0.5493, 0.6518, 0.8499, 1.178" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0196, 0.03091, 0.07277, 0.1895, 0.4564, 0.9014", \
-            "0.02553, 0.03626, 0.0762, 0.1911, 0.4569, 0.9015", \
-            "0.04481, 0.05622, 0.09086, 0.1978, 0.4597, 0.9029", \
-            "0.1019, 0.1208, 0.1648, 0.2532, 0.4844, 0.9134", \
-            "0.1595, 0.185, 0.2476, 0.3485, 0.5576, 0.9547" \
+            "0.02178, 0.03279, 0.0739, 0.1902, 0.4567, 0.9015", \
+            "0.02951, 0.03981, 0.0782, 0.1922, 0.4576, 0.9018", \
+            "0.05542, 0.06711, 0.09934, 0.201, 0.4614, 0.9049", \
+            "0.08016, 0.0946, 0.128, 0.2178, 0.4674, 0.908" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1298, 0.144, 0.1873, 0.2981, 0.5474, 0.9618", \
-            "0.1685, 0.1828, 0.2262, 0.3381, 0.5885, 1.001", \
-            "0.2433, 0.2575, 0.3009, 0.4125, 0.6616, 1.074", \
-            "0.4102, 0.4244, 0.4678, 0.579, 0.8268, 1.24", \
-            "0.541, 0.5554, 0.5988, 0.7099, 0.9579, 1.371" \
+            "0.1672, 0.1814, 0.2249, 0.337, 0.587, 0.9998", \
+            "0.2297, 0.2439, 0.2874, 0.3991, 0.6484, 1.061", \
+            "0.3465, 0.3608, 0.4042, 0.5157, 0.7648, 1.178", \
+            "0.4319, 0.4464, 0.4898, 0.6012, 0.8498, 1.263" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01917, 0.03322, 0.09089, 0.2502, 0.6098, 1.209", \
-            "0.01915, 0.03329, 0.09092, 0.2505, 0.6101, 1.209", \
-            "0.01918, 0.03326, 0.09094, 0.2504, 0.6099, 1.209", \
-            "0.01965, 0.03355, 0.09103, 0.2504, 0.61, 1.209", \
-            "0.02016, 0.03393, 0.09114, 0.2503, 0.6101, 1.209" \
+            "0.01916, 0.03325, 0.09099, 0.2505, 0.6099, 1.209", \
+            "0.01919, 0.0333, 0.09098, 0.2505, 0.61, 1.209", \
+            "0.01966, 0.03357, 0.09106, 0.2505, 0.61, 1.209", \
+            "0.02042, 0.03411, 0.0912, 0.2505, 0.6101, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1379, 0.1516, 0.1889, 0.2778, 0.4767, 0.807", \
-            "0.1745, 0.1883, 0.2256, 0.3151, 0.5148, 0.8434", \
-            "0.2489, 0.2627, 0.3, 0.3895, 0.5876, 0.9162", \
-            "0.4116, 0.4253, 0.4627, 0.5517, 0.7492, 1.078", \
-            "0.5292, 0.543, 0.5804, 0.6695, 0.8672, 1.196" \
+            "0.1746, 0.1884, 0.2258, 0.3149, 0.5159, 0.8445", \
+            "0.239, 0.2528, 0.2901, 0.3798, 0.5789, 0.9076", \
+            "0.3529, 0.3668, 0.4041, 0.4936, 0.692, 1.021", \
+            "0.4333, 0.4472, 0.4847, 0.5741, 0.7723, 1.101" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01906, 0.03043, 0.0725, 0.1895, 0.4564, 0.9015", \
-            "0.01907, 0.03049, 0.07258, 0.1896, 0.4567, 0.9015", \
-            "0.0191, 0.03048, 0.07267, 0.1896, 0.4567, 0.9016", \
-            "0.01936, 0.03071, 0.07268, 0.1898, 0.4565, 0.9017", \
-            "0.01962, 0.03095, 0.07284, 0.1897, 0.4566, 0.9017" \
+            "0.01906, 0.03048, 0.0726, 0.1899, 0.4566, 0.9015", \
+            "0.01907, 0.0305, 0.07256, 0.1897, 0.4565, 0.9016", \
+            "0.01943, 0.03074, 0.07272, 0.1899, 0.4566, 0.9016", \
+            "0.01994, 0.03119, 0.07281, 0.1898, 0.4566, 0.9017" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1057, 0.1199, 0.1633, 0.274, 0.5229, 0.9356", \
-            "0.1524, 0.1667, 0.2101, 0.3209, 0.5696, 0.9824", \
-            "0.258, 0.2735, 0.3173, 0.4279, 0.6752, 1.088", \
-            "0.5261, 0.5486, 0.5981, 0.7085, 0.9559, 1.369", \
-            "0.6692, 0.6977, 0.7572, 0.8693, 1.116, 1.528" \
+            "0.1416, 0.1558, 0.1993, 0.3101, 0.5597, 0.9725", \
+            "0.2005, 0.215, 0.2586, 0.3699, 0.6183, 1.031", \
+            "0.3098, 0.3261, 0.3703, 0.4814, 0.7296, 1.143", \
+            "0.3881, 0.4066, 0.4522, 0.5631, 0.8111, 1.224" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,21 +261,21 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01905, 0.03316, 0.09089, 0.2502, 0.6098, 1.209", \
-            "0.0198, 0.0337, 0.0911, 0.2503, 0.6099, 1.209", \
-            "0.02411, 0.03682, 0.09199, 0.2506, 0.6101, 1.209", \
-            "0.04226, 0.05499, 0.1009, 0.2526, 0.6105, 1.209", \
-            "0.05881, 0.07418, 0.1163, 0.2571, 0.6118, 1.21" \
+            "0.01942, 0.03345, 0.091, 0.2504, 0.6099, 1.209", \
+            "0.02076, 0.03439, 0.09128, 0.2504, 0.6101, 1.209", \
+            "0.02619, 0.03865, 0.0927, 0.2506, 0.6101, 1.209", \
+            "0.03205, 0.04417, 0.09505, 0.2513, 0.6101, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1029, 0.1167, 0.1539, 0.2426, 0.4404, 0.7714", \
-            "0.151, 0.1649, 0.2022, 0.2911, 0.4898, 0.8184", \
-            "0.2572, 0.2719, 0.3101, 0.3991, 0.5963, 0.925", \
-            "0.525, 0.5455, 0.59, 0.6808, 0.8779, 1.206", \
-            "0.7091, 0.7347, 0.7879, 0.882, 1.08, 1.408" \
+            "0.1029, 0.1167, 0.1539, 0.2426, 0.4405, 0.7714", \
+            "0.1376, 0.1515, 0.1888, 0.2783, 0.4763, 0.8049", \
+            "0.1936, 0.2076, 0.2451, 0.3344, 0.5327, 0.8614", \
+            "0.3039, 0.3192, 0.3579, 0.4474, 0.6453, 0.9739", \
+            "0.3858, 0.4028, 0.4433, 0.5333, 0.7309, 1.06" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01902, 0.03039, 0.07249, 0.1895, 0.4564, 0.9016", \
-            "0.01948, 0.03082, 0.07279, 0.1899, 0.4566, 0.9016", \
-            "0.02312, 0.03373, 0.07405, 0.19, 0.4567, 0.9016", \
-            "0.04032, 0.05077, 0.08553, 0.1945, 0.4578, 0.9018", \
-            "0.0564, 0.06856, 0.101, 0.2016, 0.4606, 0.9032" \
+            "0.01924, 0.03063, 0.07269, 0.1897, 0.4567, 0.9015", \
+            "0.02006, 0.03126, 0.07299, 0.1897, 0.4565, 0.9016", \
+            "0.02454, 0.0351, 0.07498, 0.1903, 0.4566, 0.9016", \
+            "0.02995, 0.04018, 0.07822, 0.1916, 0.4569, 0.9017" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1298, 0.144, 0.1873, 0.2981, 0.5474, 0.9618", \
-            "0.1685, 0.1828, 0.2262, 0.3381, 0.5885, 1.001", \
-            "0.258, 0.2735, 0.3173, 0.4279, 0.6752, 1.088", \
-            "0.5261, 0.5486, 0.5981, 0.7085, 0.9559, 1.369", \
-            "0.6692, 0.6977, 0.7572, 0.8693, 1.116, 1.528" \
+            "0.1672, 0.1814, 0.2249, 0.337, 0.587, 0.9998", \
+            "0.2297, 0.2439, 0.2874, 0.3991, 0.6484, 1.061", \
+            "0.3465, 0.3608, 0.4042, 0.5157, 0.7648, 1.178", \
+            "0.4319, 0.4464, 0.4898, 0.6012, 0.8498, 1.263" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01917, 0.03322, 0.09089, 0.2502, 0.6098, 1.209", \
-            "0.0198, 0.0337, 0.0911, 0.2505, 0.6101, 1.209", \
-            "0.02411, 0.03682, 0.09199, 0.2506, 0.6101, 1.209", \
-            "0.04226, 0.05499, 0.1009, 0.2526, 0.6105, 1.209", \
-            "0.05881, 0.07418, 0.1163, 0.2571, 0.6118, 1.21" \
+            "0.01942, 0.03345, 0.091, 0.2505, 0.6099, 1.209", \
+            "0.02076, 0.03439, 0.09128, 0.2505, 0.6101, 1.209", \
+            "0.02619, 0.03865, 0.0927, 0.2506, 0.6101, 1.209", \
+            "0.03205, 0.04417, 0.09505, 0.2513, 0.6101, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1379, 0.1516, 0.1889, 0.2778, 0.4767, 0.807", \
-            "0.1745, 0.1883, 0.2256, 0.3151, 0.5148, 0.8434", \
-            "0.2572, 0.2719, 0.3101, 0.3991, 0.5963, 0.925", \
-            "0.525, 0.5455, 0.59, 0.6808, 0.8779, 1.206", \
-            "0.7091, 0.7347, 0.7879, 0.882, 1.08, 1.408" \
+            "0.1746, 0.1884, 0.2258, 0.3149, 0.5159, 0.8445", \
+            "0.239, 0.2528, 0.2901, 0.3798, 0.5789, 0.9076", \
+            "0.3529, 0.3668, 0.4041, 0.4936, 0.692, 1.021", \
+            "0.4333, 0.4472, 0.4847, 0.5741, 0.7723, 1.101" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01906, 0.03043, 0.0725, 0.1895, 0.4564, 0.9016", \
-            "0.01948, 0.03082, 0.07279, 0.1899, 0.4567, 0.9016", \
-            "0.02312, 0.03373, 0.07405, 0.19, 0.4567, 0.9016", \
-            "0.04032, 0.05077, 0.08553, 0.1945, 0.4578, 0.9018", \
-            "0.0564, 0.06856, 0.101, 0.2016, 0.4606, 0.9032" \
+            "0.01924, 0.03063, 0.07269, 0.1899, 0.4567, 0.9015", \
+            "0.02006, 0.03126, 0.07299, 0.1897, 0.4565, 0.9016", \
+            "0.02454, 0.0351, 0.07498, 0.1903, 0.4566, 0.9016", \
+            "0.02995, 0.04018, 0.07822, 0.1916, 0.4569, 0.9017" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.004074, 0.004408, 0.004959, 0.005315, 0.005404, 0.006278", \
-            "0.003897, 0.004061, 0.004492, 0.004881, 0.005271, 0.005335", \
-            "0.005281, 0.005136, 0.005288, 0.005643, 0.005902, 0.00604", \
-            "0.0154, 0.01424, 0.01353, 0.01351, 0.01374, 0.0139", \
-            "0.03111, 0.02917, 0.02715, 0.02635, 0.02629, 0.02644" \
+            "0.003836, 0.004075, 0.004553, 0.005012, 0.005097, 0.005148", \
+            "0.004397, 0.004461, 0.004781, 0.005148, 0.005381, 0.005483", \
+            "0.008376, 0.007962, 0.007849, 0.008075, 0.008309, 0.00848", \
+            "0.01429, 0.01335, 0.01279, 0.01275, 0.01293, 0.01308" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01895, 0.01938, 0.01995, 0.02015, 0.02033, 0.02072", \
-            "0.01877, 0.01901, 0.01954, 0.01987, 0.02009, 0.02015", \
-            "0.02011, 0.01997, 0.02022, 0.02062, 0.0209, 0.02103", \
-            "0.03033, 0.02913, 0.02831, 0.02832, 0.02863, 0.02892", \
-            "0.04639, 0.04447, 0.0422, 0.04148, 0.04147, 0.04165" \
+            "0.01895, 0.01938, 0.01995, 0.02015, 0.02034, 0.02072", \
+            "0.01873, 0.01907, 0.01963, 0.01993, 0.02012, 0.02015", \
+            "0.01925, 0.01938, 0.01982, 0.02024, 0.02045, 0.02056", \
+            "0.02321, 0.02279, 0.02277, 0.02302, 0.02335, 0.02353", \
+            "0.02921, 0.02824, 0.02773, 0.02777, 0.02801, 0.02822" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.006646, 0.006983, 0.007548, 0.007901, 0.007975, 0.008622", \
-            "0.00651, 0.006678, 0.007107, 0.007503, 0.007856, 0.007914", \
-            "0.008006, 0.007848, 0.007976, 0.00833, 0.008602, 0.008741", \
-            "0.01932, 0.01809, 0.01718, 0.0171, 0.01733, 0.01751", \
-            "0.03686, 0.03484, 0.03244, 0.03148, 0.03134, 0.03135" \
+            "0.006443, 0.006689, 0.007177, 0.007644, 0.007727, 0.007772", \
+            "0.007025, 0.007109, 0.007418, 0.007797, 0.008043, 0.008144", \
+            "0.01103, 0.01062, 0.01052, 0.01072, 0.01097, 0.01114", \
+            "0.01695, 0.01601, 0.01549, 0.01542, 0.01559, 0.01575" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01624, 0.0167, 0.01728, 0.01749, 0.01768, 0.01813", \
-            "0.01607, 0.0163, 0.01684, 0.01718, 0.01743, 0.01749", \
-            "0.01751, 0.01732, 0.01757, 0.01798, 0.01825, 0.01838", \
-            "0.02892, 0.02756, 0.02665, 0.02661, 0.02693, 0.02719", \
-            "0.04666, 0.04473, 0.04228, 0.04112, 0.04091, 0.04131" \
+            "0.01603, 0.01637, 0.01694, 0.01723, 0.01745, 0.01749", \
+            "0.01657, 0.01667, 0.01713, 0.01755, 0.01777, 0.01787", \
+            "0.02056, 0.02013, 0.02008, 0.02037, 0.02069, 0.02087", \
+            "0.02658, 0.0256, 0.02502, 0.02513, 0.02537, 0.02557" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.006734, 0.007101, 0.007649, 0.007974, 0.007859, 0.007361", \
-            "0.006305, 0.006674, 0.00722, 0.007506, 0.008257, 0.008274", \
-            "0.006453, 0.006811, 0.007349, 0.007622, 0.008746, 0.008793", \
-            "0.009131, 0.009451, 0.009962, 0.01011, 0.01108, 0.01105", \
-            "0.01325, 0.01356, 0.01405, 0.01424, 0.01427, 0.01428" \
+            "0.006292, 0.006661, 0.007199, 0.007514, 0.008547, 0.008591", \
+            "0.006455, 0.006814, 0.007353, 0.007599, 0.007146, 0.007184", \
+            "0.008646, 0.008967, 0.009496, 0.00983, 0.01047, 0.01058", \
+            "0.01222, 0.01254, 0.01302, 0.01322, 0.01335, 0.01337" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02684, 0.02729, 0.02785, 0.02809, 0.02799, 0.02792", \
-            "0.0265, 0.02696, 0.02751, 0.02761, 0.02803, 0.02804", \
-            "0.02672, 0.02716, 0.02772, 0.02788, 0.02826, 0.02832", \
-            "0.02944, 0.02986, 0.03044, 0.03074, 0.03084, 0.03094", \
-            "0.03376, 0.03411, 0.03468, 0.03502, 0.03544, 0.03547" \
+            "0.02684, 0.0273, 0.02785, 0.02809, 0.02799, 0.02792", \
+            "0.02649, 0.02695, 0.02751, 0.02774, 0.02843, 0.02846", \
+            "0.02674, 0.02719, 0.02776, 0.028, 0.02787, 0.0279", \
+            "0.029, 0.02943, 0.02995, 0.03031, 0.03014, 0.0307", \
+            "0.03274, 0.03304, 0.03364, 0.0339, 0.03391, 0.03393" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01579, 0.01617, 0.01672, 0.01693, 0.01708, 0.0176", \
-            "0.01523, 0.01556, 0.01609, 0.01642, 0.01642, 0.01641", \
-            "0.0159, 0.01609, 0.01654, 0.01699, 0.01704, 0.01709", \
-            "0.02456, 0.02445, 0.0246, 0.02492, 0.02517, 0.02536", \
-            "0.03812, 0.03772, 0.0376, 0.03786, 0.03812, 0.0383" \
+            "0.01579, 0.01617, 0.01672, 0.01694, 0.01708, 0.0176", \
+            "0.01527, 0.01563, 0.01616, 0.01647, 0.01642, 0.01642", \
+            "0.01546, 0.01576, 0.01628, 0.01653, 0.01656, 0.01665", \
+            "0.01814, 0.01831, 0.01871, 0.01909, 0.01921, 0.01939", \
+            "0.02238, 0.02244, 0.02273, 0.0231, 0.02332, 0.02354" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01466, 0.01515, 0.01571, 0.01604, 0.01593, 0.01626", \
-            "0.01402, 0.01443, 0.01501, 0.01536, 0.0152, 0.01523", \
-            "0.01475, 0.01501, 0.01554, 0.0159, 0.01599, 0.01605", \
-            "0.02319, 0.02308, 0.02334, 0.02374, 0.02402, 0.02413", \
-            "0.03623, 0.03579, 0.03579, 0.0361, 0.0364, 0.03655" \
+            "0.01406, 0.01451, 0.01507, 0.01539, 0.01522, 0.01524", \
+            "0.01421, 0.01459, 0.01515, 0.01547, 0.01577, 0.01581", \
+            "0.01674, 0.01696, 0.01748, 0.01785, 0.01806, 0.01813", \
+            "0.02085, 0.02095, 0.0214, 0.02183, 0.02209, 0.02217" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01126, 0.01163, 0.01219, 0.01245, 0.01247, 0.01248", \
-            "0.01077, 0.01112, 0.01166, 0.01196, 0.01234, 0.01234", \
-            "0.01117, 0.01145, 0.01194, 0.01231, 0.01289, 0.01294", \
-            "0.01685, 0.01695, 0.01728, 0.01752, 0.01813, 0.01821", \
-            "0.02569, 0.02564, 0.02583, 0.02605, 0.0262, 0.02629" \
+            "0.01126, 0.01163, 0.01219, 0.01246, 0.01247, 0.01248", \
+            "0.01078, 0.01114, 0.01168, 0.01199, 0.01248, 0.01251", \
+            "0.01096, 0.01129, 0.01181, 0.01207, 0.01185, 0.01192", \
+            "0.01339, 0.01364, 0.0141, 0.01446, 0.01484, 0.01499", \
+            "0.0173, 0.01749, 0.01788, 0.01816, 0.01834, 0.01845" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2tg_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02075, 0.02122, 0.02178, 0.02207, 0.02196, 0.02209", \
-            "0.02026, 0.0207, 0.02126, 0.02148, 0.02162, 0.02163", \
-            "0.02073, 0.02109, 0.02163, 0.02189, 0.02212, 0.02218", \
-            "0.02631, 0.02647, 0.02689, 0.02724, 0.02743, 0.02754", \
-            "0.035, 0.03495, 0.03523, 0.03556, 0.03592, 0.03601" \
+            "0.02027, 0.02073, 0.02129, 0.02157, 0.02182, 0.02185", \
+            "0.02047, 0.02089, 0.02145, 0.02173, 0.02182, 0.02186", \
+            "0.02287, 0.02319, 0.02371, 0.02408, 0.0241, 0.02441", \
+            "0.0268, 0.027, 0.02752, 0.02786, 0.028, 0.02805" \
           );
         }
       }

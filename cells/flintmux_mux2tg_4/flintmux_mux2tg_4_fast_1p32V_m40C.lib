@@ -99,10 +99,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.07946, 0.08956, 0.1178, 0.1881, 0.3454, 0.6085", \
-            "0.1309, 0.1435, 0.1737, 0.244, 0.401, 0.6628", \
-            "0.2148, 0.2326, 0.2728, 0.346, 0.5023, 0.7637", \
-            "0.3977, 0.4242, 0.4925, 0.6038, 0.779, 1.046", \
-            "0.5489, 0.5816, 0.671, 0.8245, 1.047, 1.338" \
+            "0.1098, 0.1206, 0.1493, 0.2198, 0.3774, 0.6393", \
+            "0.1648, 0.1784, 0.2096, 0.2799, 0.4372, 0.699", \
+            "0.2644, 0.2837, 0.3278, 0.4026, 0.5593, 0.8205", \
+            "0.335, 0.3577, 0.4126, 0.4992, 0.6589, 0.9215" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01528, 0.02388, 0.05947, 0.1609, 0.3913, 0.7755", \
-            "0.0226, 0.03113, 0.06302, 0.1619, 0.392, 0.7755", \
-            "0.04026, 0.05099, 0.08042, 0.1686, 0.3938, 0.7765", \
-            "0.09058, 0.106, 0.1502, 0.2331, 0.4298, 0.7932", \
-            "0.1419, 0.161, 0.2191, 0.3242, 0.5124, 0.8509" \
+            "0.01788, 0.02619, 0.06038, 0.1613, 0.3918, 0.7755", \
+            "0.02641, 0.03487, 0.06495, 0.1624, 0.3922, 0.7758", \
+            "0.04966, 0.06059, 0.08944, 0.1725, 0.3952, 0.7774", \
+            "0.0705, 0.08294, 0.1169, 0.1927, 0.405, 0.7829" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.08448, 0.09431, 0.1199, 0.1795, 0.3113, 0.532", \
-            "0.1389, 0.1506, 0.1784, 0.2384, 0.3704, 0.5895", \
-            "0.2229, 0.2392, 0.2758, 0.3402, 0.4719, 0.6907", \
-            "0.4031, 0.4282, 0.4913, 0.5924, 0.7475, 0.9749", \
-            "0.5372, 0.5689, 0.6532, 0.7944, 0.9964, 1.254" \
+            "0.1128, 0.1232, 0.1494, 0.2094, 0.342, 0.5613", \
+            "0.1667, 0.1792, 0.2079, 0.2683, 0.4007, 0.6197", \
+            "0.2646, 0.2821, 0.3217, 0.3877, 0.5197, 0.7385", \
+            "0.333, 0.3538, 0.4032, 0.4803, 0.6168, 0.8373" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01503, 0.02262, 0.0508, 0.1303, 0.313, 0.6181", \
-            "0.0218, 0.02915, 0.05499, 0.1322, 0.3136, 0.6182", \
-            "0.03976, 0.04843, 0.07249, 0.1409, 0.317, 0.6198", \
-            "0.09116, 0.1042, 0.1402, 0.2076, 0.3612, 0.6433", \
-            "0.1434, 0.1604, 0.2091, 0.2954, 0.4479, 0.7131" \
+            "0.01725, 0.02466, 0.05202, 0.1309, 0.3134, 0.6182", \
+            "0.02531, 0.03257, 0.05721, 0.133, 0.3145, 0.6186", \
+            "0.04836, 0.05704, 0.08041, 0.1452, 0.3187, 0.6211", \
+            "0.06942, 0.0794, 0.1064, 0.1661, 0.3311, 0.628" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.08228, 0.0924, 0.1206, 0.191, 0.3483, 0.6117", \
-            "0.1328, 0.1454, 0.1756, 0.246, 0.4028, 0.6646", \
-            "0.2164, 0.2342, 0.2747, 0.3481, 0.5042, 0.7656", \
-            "0.4012, 0.4279, 0.4968, 0.6092, 0.7852, 1.052", \
-            "0.5539, 0.5869, 0.6772, 0.8324, 1.057, 1.349" \
+            "0.1111, 0.1219, 0.1506, 0.2211, 0.3788, 0.6407", \
+            "0.1657, 0.1793, 0.2104, 0.2807, 0.4381, 0.6998", \
+            "0.2648, 0.2841, 0.3282, 0.403, 0.5597, 0.8209", \
+            "0.3352, 0.3579, 0.4128, 0.4994, 0.6591, 0.9217" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0153, 0.0239, 0.05948, 0.1609, 0.3913, 0.7755", \
-            "0.02267, 0.03121, 0.06307, 0.1619, 0.392, 0.7755", \
-            "0.04048, 0.05127, 0.08082, 0.1688, 0.3939, 0.7765", \
-            "0.09137, 0.1069, 0.1516, 0.235, 0.431, 0.7937", \
-            "0.1431, 0.1625, 0.2213, 0.3274, 0.5157, 0.8531" \
+            "0.01781, 0.02614, 0.06042, 0.1613, 0.3918, 0.7755", \
+            "0.02634, 0.03479, 0.06489, 0.1623, 0.3922, 0.7758", \
+            "0.04967, 0.06059, 0.08944, 0.1725, 0.3952, 0.7774", \
+            "0.07053, 0.08297, 0.117, 0.1927, 0.405, 0.7829" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.08095, 0.09077, 0.1164, 0.176, 0.3079, 0.5284", \
-            "0.1367, 0.1484, 0.1762, 0.2363, 0.3683, 0.5874", \
-            "0.222, 0.2384, 0.2752, 0.3398, 0.4715, 0.6903", \
-            "0.4059, 0.4312, 0.4949, 0.5969, 0.753, 0.9806", \
-            "0.5406, 0.5726, 0.6578, 0.8006, 1.005, 1.263" \
+            "0.1108, 0.1213, 0.1475, 0.2075, 0.34, 0.5593", \
+            "0.1652, 0.1777, 0.2065, 0.2669, 0.3993, 0.6183", \
+            "0.2636, 0.2812, 0.3208, 0.3868, 0.5188, 0.7376", \
+            "0.3322, 0.353, 0.4024, 0.4796, 0.6161, 0.8366" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01499, 0.02257, 0.05079, 0.1303, 0.313, 0.618", \
-            "0.02184, 0.02919, 0.05503, 0.1322, 0.3137, 0.6182", \
-            "0.03999, 0.04872, 0.07284, 0.1412, 0.3171, 0.6197", \
-            "0.09193, 0.1051, 0.1416, 0.2094, 0.3624, 0.6439", \
-            "0.1446, 0.1619, 0.2111, 0.2985, 0.4512, 0.7153" \
+            "0.01731, 0.02471, 0.05204, 0.131, 0.3135, 0.6182", \
+            "0.02543, 0.03267, 0.05728, 0.1331, 0.3144, 0.6186", \
+            "0.04839, 0.05707, 0.08041, 0.1452, 0.3188, 0.6211", \
+            "0.06945, 0.07934, 0.1064, 0.1661, 0.3311, 0.628" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09441, 0.1041, 0.1322, 0.2027, 0.3609, 0.6238", \
-            "0.1268, 0.1365, 0.1646, 0.2358, 0.3957, 0.6576", \
-            "0.1828, 0.1925, 0.2207, 0.2915, 0.4509, 0.7128", \
-            "0.3001, 0.3099, 0.338, 0.4085, 0.567, 0.8289", \
-            "0.3714, 0.3813, 0.4094, 0.48, 0.6382, 0.9" \
+            "0.1243, 0.134, 0.1622, 0.2333, 0.3956, 0.6574", \
+            "0.1675, 0.1772, 0.2053, 0.2763, 0.437, 0.699", \
+            "0.2466, 0.2564, 0.2846, 0.3555, 0.5152, 0.777", \
+            "0.3045, 0.3145, 0.3428, 0.4135, 0.5726, 0.8344" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01395, 0.02276, 0.05905, 0.1608, 0.3913, 0.7757", \
-            "0.01386, 0.0228, 0.05906, 0.161, 0.3916, 0.7755", \
-            "0.01392, 0.02285, 0.05908, 0.1609, 0.3916, 0.7757", \
-            "0.01442, 0.0232, 0.05924, 0.1609, 0.3915, 0.7756", \
-            "0.0149, 0.02354, 0.05928, 0.1611, 0.3915, 0.7755" \
+            "0.01386, 0.0228, 0.05905, 0.161, 0.3914, 0.7757", \
+            "0.01392, 0.02285, 0.05914, 0.1609, 0.3916, 0.7757", \
+            "0.01448, 0.02324, 0.05927, 0.161, 0.3914, 0.7756", \
+            "0.01529, 0.02386, 0.05948, 0.161, 0.3914, 0.7756" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09951, 0.1091, 0.1345, 0.1941, 0.3269, 0.5489", \
-            "0.1307, 0.1403, 0.1658, 0.226, 0.3612, 0.5804", \
-            "0.1852, 0.1948, 0.2202, 0.28, 0.4132, 0.6325", \
-            "0.293, 0.3026, 0.3281, 0.3878, 0.5194, 0.7386", \
-            "0.3365, 0.3462, 0.3717, 0.4314, 0.5639, 0.7831" \
+            "0.1294, 0.139, 0.1645, 0.2248, 0.361, 0.5802", \
+            "0.1722, 0.1818, 0.2073, 0.2674, 0.4025, 0.6217", \
+            "0.2462, 0.2559, 0.2814, 0.3414, 0.4751, 0.6944", \
+            "0.2976, 0.3074, 0.333, 0.3929, 0.5263, 0.7453" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01406, 0.02175, 0.05033, 0.1302, 0.313, 0.6182", \
-            "0.01404, 0.02177, 0.05044, 0.1304, 0.3132, 0.6181", \
-            "0.01409, 0.02186, 0.05043, 0.1304, 0.3131, 0.6181", \
-            "0.01437, 0.02209, 0.05056, 0.1303, 0.3135, 0.6182", \
-            "0.01465, 0.02231, 0.05063, 0.1305, 0.3133, 0.6181" \
+            "0.01402, 0.02181, 0.05036, 0.1304, 0.3135, 0.6182", \
+            "0.01409, 0.02185, 0.05047, 0.1304, 0.3132, 0.6181", \
+            "0.01449, 0.02214, 0.05058, 0.1304, 0.3131, 0.6183", \
+            "0.01509, 0.02265, 0.05086, 0.1305, 0.3131, 0.6182" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.08122, 0.09091, 0.119, 0.1895, 0.3474, 0.6112", \
-            "0.1254, 0.1353, 0.1634, 0.2339, 0.3926, 0.6544", \
-            "0.2202, 0.2317, 0.2606, 0.331, 0.4874, 0.7491", \
-            "0.4168, 0.4333, 0.4697, 0.5407, 0.6977, 0.9592", \
-            "0.499, 0.5187, 0.564, 0.64, 0.7966, 1.058" \
+            "0.1108, 0.1207, 0.1488, 0.2196, 0.3779, 0.6397", \
+            "0.1568, 0.1671, 0.1954, 0.2661, 0.4242, 0.6861", \
+            "0.2398, 0.252, 0.2817, 0.3521, 0.51, 0.7717", \
+            "0.2983, 0.3123, 0.3441, 0.4146, 0.572, 0.8338" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01389, 0.02276, 0.05904, 0.1608, 0.3913, 0.7757", \
-            "0.01491, 0.02357, 0.05935, 0.161, 0.3915, 0.7755", \
-            "0.02001, 0.028, 0.061, 0.1613, 0.3913, 0.7755", \
-            "0.03571, 0.04542, 0.0733, 0.1647, 0.3924, 0.7759", \
-            "0.04967, 0.06107, 0.09087, 0.1731, 0.3944, 0.7766" \
+            "0.01434, 0.02315, 0.05924, 0.1609, 0.3916, 0.7756", \
+            "0.01618, 0.02464, 0.05974, 0.161, 0.3917, 0.7756", \
+            "0.02181, 0.03003, 0.06216, 0.1615, 0.3915, 0.7755", \
+            "0.02684, 0.03558, 0.06565, 0.1625, 0.392, 0.7757" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.08045, 0.09005, 0.1154, 0.1749, 0.3073, 0.5298", \
-            "0.126, 0.1357, 0.1612, 0.2209, 0.3536, 0.5728", \
-            "0.2227, 0.2335, 0.26, 0.3195, 0.4502, 0.6695", \
-            "0.4405, 0.4556, 0.489, 0.5509, 0.6825, 0.9012", \
-            "0.5718, 0.5898, 0.6307, 0.6981, 0.8302, 1.049" \
+            "0.1091, 0.1188, 0.1442, 0.2041, 0.3382, 0.5573", \
+            "0.1547, 0.1646, 0.1904, 0.2502, 0.3832, 0.6024", \
+            "0.2422, 0.2535, 0.2808, 0.3409, 0.4733, 0.6925", \
+            "0.307, 0.3198, 0.349, 0.4097, 0.5418, 0.7607" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01404, 0.02174, 0.05033, 0.1302, 0.313, 0.618", \
-            "0.01471, 0.02234, 0.05067, 0.1304, 0.3135, 0.618", \
-            "0.01925, 0.02626, 0.05268, 0.1309, 0.3134, 0.6182", \
-            "0.035, 0.0429, 0.06578, 0.1364, 0.3151, 0.6186", \
-            "0.0487, 0.05781, 0.08194, 0.1462, 0.3184, 0.6199" \
+            "0.01433, 0.02205, 0.05055, 0.1304, 0.3135, 0.6182", \
+            "0.01563, 0.02311, 0.05106, 0.1303, 0.3131, 0.6181", \
+            "0.02083, 0.02799, 0.05396, 0.1313, 0.3132, 0.6181", \
+            "0.02583, 0.03318, 0.0577, 0.1328, 0.3141, 0.6184" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09441, 0.1041, 0.1322, 0.2027, 0.3609, 0.6238", \
-            "0.1268, 0.1365, 0.1646, 0.2358, 0.3957, 0.6576", \
-            "0.2202, 0.2317, 0.2606, 0.331, 0.4874, 0.7491", \
-            "0.4168, 0.4333, 0.4697, 0.5407, 0.6977, 0.9592", \
-            "0.499, 0.5187, 0.564, 0.64, 0.7966, 1.058" \
+            "0.1243, 0.134, 0.1622, 0.2333, 0.3956, 0.6574", \
+            "0.1675, 0.1772, 0.2053, 0.2763, 0.437, 0.699", \
+            "0.2466, 0.2564, 0.2846, 0.3555, 0.5152, 0.777", \
+            "0.3045, 0.3145, 0.3441, 0.4146, 0.5726, 0.8344" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01395, 0.02276, 0.05905, 0.1608, 0.3913, 0.7757", \
-            "0.01491, 0.02357, 0.05935, 0.161, 0.3916, 0.7755", \
-            "0.02001, 0.028, 0.061, 0.1613, 0.3916, 0.7757", \
-            "0.03571, 0.04542, 0.0733, 0.1647, 0.3924, 0.7759", \
-            "0.04967, 0.06107, 0.09087, 0.1731, 0.3944, 0.7766" \
+            "0.01434, 0.02315, 0.05924, 0.161, 0.3916, 0.7757", \
+            "0.01618, 0.02464, 0.05974, 0.161, 0.3917, 0.7757", \
+            "0.02181, 0.03003, 0.06216, 0.1615, 0.3915, 0.7756", \
+            "0.02684, 0.03558, 0.06565, 0.1625, 0.392, 0.7757" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09951, 0.1091, 0.1345, 0.1941, 0.3269, 0.5489", \
-            "0.1307, 0.1403, 0.1658, 0.226, 0.3612, 0.5804", \
-            "0.2227, 0.2335, 0.26, 0.3195, 0.4502, 0.6695", \
-            "0.4405, 0.4556, 0.489, 0.5509, 0.6825, 0.9012", \
-            "0.5718, 0.5898, 0.6307, 0.6981, 0.8302, 1.049" \
+            "0.1294, 0.139, 0.1645, 0.2248, 0.361, 0.5802", \
+            "0.1722, 0.1818, 0.2073, 0.2674, 0.4025, 0.6217", \
+            "0.2462, 0.2559, 0.2814, 0.3414, 0.4751, 0.6944", \
+            "0.307, 0.3198, 0.349, 0.4097, 0.5418, 0.7607" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01406, 0.02175, 0.05033, 0.1302, 0.313, 0.6182", \
-            "0.01471, 0.02234, 0.05067, 0.1304, 0.3135, 0.6181", \
-            "0.01925, 0.02626, 0.05268, 0.1309, 0.3134, 0.6182", \
-            "0.035, 0.0429, 0.06578, 0.1364, 0.3151, 0.6186", \
-            "0.0487, 0.05781, 0.08194, 0.1462, 0.3184, 0.6199" \
+            "0.01433, 0.02205, 0.05055, 0.1304, 0.3135, 0.6182", \
+            "0.01563, 0.02311, 0.05106, 0.1304, 0.3132, 0.6181", \
+            "0.02083, 0.02799, 0.05396, 0.1313, 0.3132, 0.6183", \
+            "0.02583, 0.03318, 0.0577, 0.1328, 0.3141, 0.6184" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01494, 0.01543, 0.01667, 0.01757, 0.01826, 0.01833", \
-            "0.01687, 0.01649, 0.01701, 0.01792, 0.01887, 0.01909", \
-            "0.02959, 0.02715, 0.02596, 0.02619, 0.0268, 0.02714", \
-            "0.09388, 0.0881, 0.07984, 0.07594, 0.07457, 0.07403", \
-            "0.1819, 0.1748, 0.161, 0.1508, 0.1448, 0.1424" \
+            "0.01554, 0.01565, 0.01654, 0.01743, 0.01825, 0.01849", \
+            "0.02057, 0.01968, 0.01969, 0.02035, 0.0212, 0.02153", \
+            "0.04408, 0.04047, 0.0379, 0.03721, 0.03726, 0.03752", \
+            "0.07468, 0.06925, 0.0638, 0.06133, 0.06065, 0.06052" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.0366, 0.03728, 0.0387, 0.03951, 0.04004, 0.0414", \
-            "0.03846, 0.03811, 0.0389, 0.03993, 0.04097, 0.0412", \
-            "0.05099, 0.0483, 0.04712, 0.04759, 0.04842, 0.04881", \
-            "0.1155, 0.1091, 0.1007, 0.09646, 0.09544, 0.096", \
-            "0.2032, 0.1965, 0.1827, 0.171, 0.1666, 0.1644" \
+            "0.0366, 0.03728, 0.0387, 0.0395, 0.04004, 0.0414", \
+            "0.03714, 0.03743, 0.03861, 0.03957, 0.03954, 0.0397", \
+            "0.04202, 0.04112, 0.0414, 0.04236, 0.04339, 0.04369", \
+            "0.06558, 0.0618, 0.05911, 0.05877, 0.0595, 0.05985", \
+            "0.09654, 0.09104, 0.08497, 0.08325, 0.08299, 0.08329" \
           );
         }
       }
@@ -370,11 +370,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01838, 0.01887, 0.02011, 0.021, 0.02164, 0.02424", \
-            "0.02034, 0.01999, 0.02047, 0.02138, 0.02229, 0.02251", \
-            "0.03319, 0.03079, 0.02952, 0.02973, 0.03037, 0.03071", \
-            "0.09845, 0.09243, 0.08413, 0.08007, 0.07863, 0.07817", \
-            "0.1872, 0.1802, 0.1664, 0.1558, 0.1498, 0.1473" \
+            "0.01838, 0.01887, 0.02011, 0.021, 0.02164, 0.02423", \
+            "0.01899, 0.01911, 0.02001, 0.02089, 0.02163, 0.02185", \
+            "0.02403, 0.02315, 0.02316, 0.02384, 0.0247, 0.02501", \
+            "0.04757, 0.04403, 0.04136, 0.04066, 0.04075, 0.04102", \
+            "0.07825, 0.07282, 0.06725, 0.0649, 0.06412, 0.06402" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03312, 0.03382, 0.03524, 0.03604, 0.03663, 0.03764", \
-            "0.03497, 0.03453, 0.0354, 0.03642, 0.0375, 0.03769", \
-            "0.04762, 0.04478, 0.04371, 0.0442, 0.045, 0.04539", \
-            "0.1125, 0.1067, 0.09805, 0.09386, 0.09283, 0.09317", \
-            "0.202, 0.1953, 0.1813, 0.1696, 0.1648, 0.1626" \
+            "0.03364, 0.03392, 0.0351, 0.03606, 0.03601, 0.03625", \
+            "0.03853, 0.03761, 0.03791, 0.03885, 0.03988, 0.04018", \
+            "0.06211, 0.05814, 0.05567, 0.05536, 0.056, 0.05634", \
+            "0.09283, 0.08734, 0.08159, 0.07955, 0.07955, 0.07979" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01781, 0.01851, 0.01984, 0.02064, 0.02065, 0.02074", \
-            "0.0175, 0.0182, 0.01952, 0.02028, 0.01953, 0.01967", \
-            "0.01905, 0.01972, 0.02102, 0.02172, 0.02331, 0.02348", \
-            "0.02793, 0.02847, 0.02967, 0.03029, 0.03038, 0.03049", \
-            "0.04015, 0.0406, 0.04173, 0.04295, 0.04443, 0.0447" \
+            "0.01751, 0.01821, 0.01955, 0.02018, 0.01762, 0.01763", \
+            "0.0188, 0.01947, 0.02077, 0.02156, 0.02098, 0.02108", \
+            "0.02663, 0.02721, 0.0284, 0.02904, 0.02753, 0.02752", \
+            "0.03825, 0.03865, 0.03978, 0.04091, 0.04247, 0.04252" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.04635, 0.04723, 0.04867, 0.04943, 0.04972, 0.05122", \
-            "0.0462, 0.04708, 0.04851, 0.04934, 0.0484, 0.04847", \
-            "0.04784, 0.04868, 0.05013, 0.0511, 0.04975, 0.04983", \
-            "0.05697, 0.05769, 0.05911, 0.06004, 0.05974, 0.0598", \
-            "0.06965, 0.07029, 0.07166, 0.07271, 0.07161, 0.07176" \
+            "0.04635, 0.04723, 0.04867, 0.04943, 0.04972, 0.05121", \
+            "0.04623, 0.04711, 0.04857, 0.04955, 0.04866, 0.04877", \
+            "0.04766, 0.04852, 0.04999, 0.05086, 0.05218, 0.05234", \
+            "0.05569, 0.05626, 0.05775, 0.05874, 0.05976, 0.05989", \
+            "0.0674, 0.06797, 0.0692, 0.07032, 0.06949, 0.07009" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02908, 0.02979, 0.03113, 0.03188, 0.03237, 0.03236", \
-            "0.02899, 0.02947, 0.03064, 0.03133, 0.03009, 0.03019", \
-            "0.03449, 0.03431, 0.03493, 0.03592, 0.03581, 0.03602", \
-            "0.06693, 0.06491, 0.06411, 0.06435, 0.06488, 0.0652", \
-            "0.112, 0.1086, 0.1061, 0.1056, 0.1058, 0.1062" \
+            "0.02908, 0.02979, 0.03113, 0.03189, 0.03234, 0.03235", \
+            "0.02885, 0.02945, 0.0307, 0.03137, 0.0314, 0.03152", \
+            "0.03074, 0.03107, 0.03216, 0.03298, 0.03346, 0.03362", \
+            "0.04112, 0.04081, 0.04125, 0.04231, 0.04248, 0.04267", \
+            "0.05574, 0.05489, 0.05485, 0.05568, 0.05654, 0.05708" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0309, 0.0318, 0.03327, 0.03407, 0.03443, 0.03634", \
-            "0.03071, 0.03135, 0.03274, 0.03361, 0.03326, 0.03336", \
-            "0.03634, 0.03624, 0.03714, 0.03818, 0.03938, 0.03958", \
-            "0.06842, 0.06631, 0.06559, 0.06615, 0.06682, 0.06716", \
-            "0.1127, 0.1091, 0.1066, 0.1064, 0.1069, 0.1072" \
+            "0.03051, 0.03129, 0.03274, 0.03369, 0.03408, 0.03422", \
+            "0.03226, 0.03274, 0.03403, 0.03497, 0.03463, 0.03475", \
+            "0.04242, 0.04215, 0.04298, 0.04397, 0.04423, 0.0444", \
+            "0.05691, 0.05597, 0.05631, 0.0572, 0.0581, 0.05833" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02345, 0.02415, 0.02548, 0.02626, 0.02651, 0.02655", \
-            "0.02325, 0.02383, 0.02508, 0.02581, 0.02481, 0.02493", \
-            "0.02677, 0.02702, 0.02797, 0.02882, 0.02956, 0.02975", \
-            "0.04743, 0.04669, 0.04689, 0.04732, 0.04763, 0.04785", \
-            "0.07607, 0.07458, 0.07392, 0.07427, 0.07514, 0.07545" \
+            "0.02345, 0.02415, 0.02549, 0.02626, 0.0265, 0.02654", \
+            "0.02318, 0.02383, 0.02512, 0.02577, 0.02451, 0.02458", \
+            "0.02477, 0.02527, 0.02647, 0.02727, 0.02722, 0.02735", \
+            "0.03388, 0.03401, 0.03482, 0.03568, 0.03501, 0.03509", \
+            "0.047, 0.04677, 0.04731, 0.0483, 0.0495, 0.0498" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2tg_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03862, 0.03951, 0.04097, 0.04175, 0.04207, 0.04378", \
-            "0.03845, 0.03921, 0.04062, 0.04148, 0.04083, 0.04092", \
-            "0.04209, 0.04246, 0.04363, 0.04464, 0.04456, 0.04471", \
-            "0.06269, 0.062, 0.06235, 0.06309, 0.06328, 0.06348", \
-            "0.09119, 0.08969, 0.08911, 0.08955, 0.08925, 0.0895" \
+            "0.03837, 0.0392, 0.04066, 0.04162, 0.04137, 0.0415", \
+            "0.03996, 0.04063, 0.04201, 0.04291, 0.0434, 0.04355", \
+            "0.04906, 0.04921, 0.05036, 0.05136, 0.05199, 0.05215", \
+            "0.06215, 0.06197, 0.06276, 0.06376, 0.06379, 0.06421" \
           );
         }
       }

@@ -99,10 +99,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.169, 0.1918, 0.2596, 0.4322, 0.8202, 1.467", \
-            "0.2496, 0.2748, 0.3437, 0.5167, 0.9048, 1.552", \
-            "0.4118, 0.446, 0.522, 0.6948, 1.082, 1.728", \
-            "0.7776, 0.836, 0.9574, 1.148, 1.533, 2.177", \
-            "1.087, 1.163, 1.333, 1.58, 1.979, 2.622" \
+            "0.2269, 0.2509, 0.3192, 0.4927, 0.881, 1.528", \
+            "0.3276, 0.354, 0.4234, 0.5969, 0.9851, 1.632", \
+            "0.569, 0.6076, 0.6879, 0.8604, 1.247, 1.894", \
+            "0.7549, 0.8049, 0.9048, 1.081, 1.466, 2.111" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03223, 0.05333, 0.1415, 0.3874, 0.9432, 1.87", \
-            "0.04027, 0.05974, 0.144, 0.3881, 0.9433, 1.87", \
-            "0.06426, 0.08331, 0.1559, 0.3914, 0.9445, 1.87", \
-            "0.1371, 0.1663, 0.2354, 0.4262, 0.9541, 1.874", \
-            "0.2115, 0.25, 0.341, 0.5131, 0.9889, 1.887" \
+            "0.03664, 0.05676, 0.1429, 0.3881, 0.9433, 1.87", \
+            "0.04433, 0.06297, 0.1451, 0.3887, 0.9435, 1.87", \
+            "0.0781, 0.09698, 0.1635, 0.3935, 0.9459, 1.871", \
+            "0.1135, 0.1366, 0.1964, 0.4045, 0.9492, 1.873" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1785, 0.2014, 0.2633, 0.4113, 0.742, 1.292", \
-            "0.2544, 0.2788, 0.3421, 0.4909, 0.8211, 1.371", \
-            "0.4243, 0.4554, 0.5255, 0.6758, 1.006, 1.555", \
-            "0.795, 0.8476, 0.9562, 1.127, 1.456, 2.003", \
-            "1.103, 1.172, 1.326, 1.548, 1.899, 2.448" \
+            "0.229, 0.2526, 0.3153, 0.4645, 0.7947, 1.344", \
+            "0.3276, 0.3529, 0.4169, 0.5664, 0.8966, 1.446", \
+            "0.5695, 0.6042, 0.6782, 0.8289, 1.159, 1.708", \
+            "0.7546, 0.7993, 0.8892, 1.045, 1.373, 1.922" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03312, 0.05164, 0.1211, 0.3154, 0.758, 1.496", \
-            "0.03879, 0.05641, 0.1239, 0.3165, 0.7582, 1.496", \
-            "0.06095, 0.07751, 0.1373, 0.3216, 0.7598, 1.497", \
-            "0.1347, 0.1582, 0.214, 0.3633, 0.775, 1.504", \
-            "0.211, 0.2433, 0.3164, 0.4545, 0.8212, 1.523" \
+            "0.03606, 0.05411, 0.1224, 0.3158, 0.7581, 1.496", \
+            "0.04246, 0.05959, 0.1254, 0.3172, 0.7585, 1.496", \
+            "0.07457, 0.0906, 0.1458, 0.3253, 0.7622, 1.498", \
+            "0.11, 0.1284, 0.1779, 0.3392, 0.7673, 1.502" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1773, 0.2, 0.2678, 0.4405, 0.8287, 1.476", \
-            "0.2546, 0.2799, 0.3489, 0.5217, 0.9098, 1.557", \
-            "0.4153, 0.4497, 0.5258, 0.6987, 1.086, 1.732", \
-            "0.7824, 0.8412, 0.9637, 1.155, 1.54, 2.184", \
-            "1.096, 1.172, 1.344, 1.593, 1.994, 2.637" \
+            "0.2309, 0.2549, 0.3233, 0.4968, 0.885, 1.532", \
+            "0.3298, 0.3562, 0.4256, 0.5991, 0.9873, 1.634", \
+            "0.5703, 0.6088, 0.6891, 0.8616, 1.249, 1.895", \
+            "0.7556, 0.8056, 0.9055, 1.081, 1.466, 2.112" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03228, 0.05335, 0.1415, 0.3874, 0.9433, 1.87", \
-            "0.04038, 0.05986, 0.1441, 0.3882, 0.9432, 1.87", \
-            "0.06454, 0.08364, 0.1562, 0.3914, 0.9445, 1.87", \
-            "0.1382, 0.1676, 0.2371, 0.4275, 0.9544, 1.874", \
-            "0.2135, 0.2523, 0.3446, 0.5169, 0.9905, 1.887" \
+            "0.03663, 0.05672, 0.1429, 0.3881, 0.9433, 1.87", \
+            "0.04419, 0.06284, 0.1451, 0.3886, 0.9435, 1.87", \
+            "0.07797, 0.09682, 0.1634, 0.3935, 0.9459, 1.871", \
+            "0.1135, 0.1364, 0.1965, 0.4045, 0.9493, 1.873" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1666, 0.1895, 0.2514, 0.3993, 0.7298, 1.279", \
-            "0.2484, 0.2728, 0.336, 0.4849, 0.8151, 1.365", \
-            "0.4203, 0.4515, 0.5217, 0.6721, 1.002, 1.551", \
-            "0.7946, 0.8477, 0.9572, 1.129, 1.459, 2.006", \
-            "1.108, 1.178, 1.334, 1.558, 1.911, 2.46" \
+            "0.2231, 0.2467, 0.3094, 0.4585, 0.7887, 1.339", \
+            "0.3234, 0.3487, 0.4128, 0.5623, 0.8925, 1.442", \
+            "0.5657, 0.6005, 0.6746, 0.8254, 1.155, 1.704", \
+            "0.7511, 0.7958, 0.8858, 1.042, 1.37, 1.919" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03305, 0.0516, 0.1211, 0.3154, 0.7581, 1.496", \
-            "0.03877, 0.05646, 0.1239, 0.3165, 0.7582, 1.496", \
-            "0.06124, 0.07781, 0.1374, 0.3216, 0.7598, 1.497", \
-            "0.1358, 0.1596, 0.2159, 0.3647, 0.7754, 1.504", \
-            "0.2131, 0.2459, 0.3199, 0.4583, 0.8233, 1.524" \
+            "0.03599, 0.0541, 0.1226, 0.316, 0.7582, 1.496", \
+            "0.04272, 0.05977, 0.1257, 0.3173, 0.7585, 1.496", \
+            "0.07487, 0.09089, 0.146, 0.3253, 0.7622, 1.498", \
+            "0.1102, 0.1287, 0.178, 0.3394, 0.7673, 1.502" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2174, 0.24, 0.3077, 0.4813, 0.8714, 1.518", \
-            "0.2628, 0.2854, 0.3535, 0.5289, 0.9172, 1.564", \
-            "0.3614, 0.384, 0.4519, 0.6256, 1.014, 1.661", \
-            "0.5997, 0.6223, 0.6902, 0.8644, 1.253, 1.9", \
-            "0.8049, 0.8276, 0.8955, 1.07, 1.458, 2.105" \
+            "0.2619, 0.2845, 0.3527, 0.5276, 0.916, 1.563", \
+            "0.3499, 0.3725, 0.4407, 0.616, 1.004, 1.651", \
+            "0.529, 0.5516, 0.6196, 0.7942, 1.183, 1.83", \
+            "0.665, 0.6878, 0.7558, 0.9302, 1.319, 1.966" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03148, 0.05277, 0.1413, 0.3874, 0.9433, 1.87", \
-            "0.03155, 0.05289, 0.1414, 0.3876, 0.9432, 1.87", \
-            "0.03154, 0.0528, 0.1414, 0.3876, 0.9432, 1.87", \
-            "0.0319, 0.05308, 0.1414, 0.3876, 0.9433, 1.87", \
-            "0.03266, 0.05358, 0.1416, 0.3876, 0.9434, 1.87" \
+            "0.03156, 0.05286, 0.1415, 0.3877, 0.9433, 1.87", \
+            "0.03155, 0.0528, 0.1415, 0.3876, 0.9433, 1.87", \
+            "0.03193, 0.05309, 0.1415, 0.3878, 0.9433, 1.87", \
+            "0.03273, 0.05364, 0.1416, 0.3875, 0.9434, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2301, 0.2529, 0.3147, 0.4633, 0.7957, 1.345", \
-            "0.271, 0.2938, 0.3558, 0.5061, 0.8364, 1.386", \
-            "0.3701, 0.3929, 0.4549, 0.6046, 0.9349, 1.485", \
-            "0.6036, 0.6264, 0.6883, 0.8375, 1.168, 1.718", \
-            "0.7978, 0.8207, 0.8825, 1.031, 1.362, 1.912" \
+            "0.2713, 0.2941, 0.3561, 0.5065, 0.8368, 1.387", \
+            "0.3627, 0.3855, 0.4475, 0.5974, 0.9277, 1.478", \
+            "0.5411, 0.5639, 0.6258, 0.7753, 1.106, 1.656", \
+            "0.6699, 0.6928, 0.7548, 0.9042, 1.235, 1.784" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03269, 0.05127, 0.1209, 0.3153, 0.7581, 1.496", \
-            "0.03274, 0.05135, 0.1212, 0.3155, 0.7581, 1.496", \
-            "0.03275, 0.05137, 0.1212, 0.3156, 0.7581, 1.496", \
-            "0.033, 0.05157, 0.1211, 0.3158, 0.758, 1.496", \
-            "0.03344, 0.05192, 0.1214, 0.3158, 0.7582, 1.496" \
+            "0.03273, 0.05132, 0.1212, 0.3157, 0.7582, 1.496", \
+            "0.03275, 0.05132, 0.121, 0.3157, 0.7582, 1.496", \
+            "0.03303, 0.05159, 0.1213, 0.3155, 0.7581, 1.496", \
+            "0.0336, 0.05202, 0.1213, 0.3158, 0.7582, 1.496" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1802, 0.2027, 0.2706, 0.444, 0.8339, 1.481", \
-            "0.2346, 0.2572, 0.3252, 0.4992, 0.8875, 1.534", \
-            "0.3795, 0.4031, 0.4711, 0.6444, 1.033, 1.68", \
-            "0.7831, 0.8154, 0.8883, 1.061, 1.448, 2.095", \
-            "1.132, 1.175, 1.261, 1.433, 1.819, 2.465" \
+            "0.2258, 0.2484, 0.3164, 0.4908, 0.8792, 1.526", \
+            "0.3181, 0.341, 0.4091, 0.5833, 0.9716, 1.619", \
+            "0.512, 0.5374, 0.6062, 0.7799, 1.168, 1.815", \
+            "0.6545, 0.6835, 0.7544, 0.9276, 1.316, 1.962" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03135, 0.05268, 0.1413, 0.3874, 0.9432, 1.87", \
-            "0.03192, 0.0531, 0.1415, 0.3878, 0.9432, 1.87", \
-            "0.03583, 0.05571, 0.1422, 0.3879, 0.9433, 1.87", \
-            "0.06067, 0.07775, 0.1509, 0.3894, 0.9434, 1.87", \
-            "0.08748, 0.1075, 0.1707, 0.3941, 0.9445, 1.87" \
+            "0.03166, 0.05298, 0.1415, 0.3878, 0.9433, 1.87", \
+            "0.03326, 0.05402, 0.1418, 0.3879, 0.9432, 1.87", \
+            "0.04159, 0.06039, 0.1437, 0.3881, 0.9434, 1.87", \
+            "0.0514, 0.06927, 0.1475, 0.3885, 0.9434, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1747, 0.1975, 0.2592, 0.4077, 0.739, 1.289", \
-            "0.235, 0.2578, 0.3196, 0.4686, 0.7989, 1.349", \
-            "0.3811, 0.4044, 0.4666, 0.6154, 0.9458, 1.496", \
-            "0.7882, 0.8182, 0.8863, 1.036, 1.365, 1.915", \
-            "1.155, 1.194, 1.273, 1.425, 1.753, 2.302" \
+            "0.2236, 0.2464, 0.3082, 0.4573, 0.7876, 1.337", \
+            "0.3114, 0.3343, 0.3963, 0.5454, 0.8757, 1.426", \
+            "0.5041, 0.5286, 0.592, 0.7411, 1.071, 1.621", \
+            "0.6524, 0.6798, 0.7455, 0.8949, 1.225, 1.774" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0326, 0.0512, 0.1209, 0.3154, 0.7581, 1.496", \
-            "0.03299, 0.05152, 0.1212, 0.3158, 0.7581, 1.496", \
-            "0.03582, 0.05362, 0.1221, 0.316, 0.7582, 1.496", \
-            "0.05908, 0.07421, 0.1331, 0.3186, 0.7583, 1.496", \
-            "0.08516, 0.1019, 0.1542, 0.3269, 0.7605, 1.497" \
+            "0.03285, 0.05141, 0.121, 0.3158, 0.7581, 1.496", \
+            "0.03389, 0.05226, 0.1214, 0.3158, 0.7582, 1.496", \
+            "0.04039, 0.05752, 0.1238, 0.316, 0.7581, 1.496", \
+            "0.04938, 0.06559, 0.1286, 0.3176, 0.7583, 1.496" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2174, 0.24, 0.3077, 0.4813, 0.8714, 1.518", \
-            "0.2628, 0.2854, 0.3535, 0.5289, 0.9172, 1.564", \
-            "0.3795, 0.4031, 0.4711, 0.6444, 1.033, 1.68", \
-            "0.7831, 0.8154, 0.8883, 1.061, 1.448, 2.095", \
-            "1.132, 1.175, 1.261, 1.433, 1.819, 2.465" \
+            "0.2619, 0.2845, 0.3527, 0.5276, 0.916, 1.563", \
+            "0.3499, 0.3725, 0.4407, 0.616, 1.004, 1.651", \
+            "0.529, 0.5516, 0.6196, 0.7942, 1.183, 1.83", \
+            "0.665, 0.6878, 0.7558, 0.9302, 1.319, 1.966" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03148, 0.05277, 0.1413, 0.3874, 0.9433, 1.87", \
-            "0.03192, 0.0531, 0.1415, 0.3878, 0.9432, 1.87", \
-            "0.03583, 0.05571, 0.1422, 0.3879, 0.9433, 1.87", \
-            "0.06067, 0.07775, 0.1509, 0.3894, 0.9434, 1.87", \
-            "0.08748, 0.1075, 0.1707, 0.3941, 0.9445, 1.87" \
+            "0.03166, 0.05298, 0.1415, 0.3878, 0.9433, 1.87", \
+            "0.03326, 0.05402, 0.1418, 0.3879, 0.9433, 1.87", \
+            "0.04159, 0.06039, 0.1437, 0.3881, 0.9434, 1.87", \
+            "0.0514, 0.06927, 0.1475, 0.3885, 0.9434, 1.87" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2301, 0.2529, 0.3147, 0.4633, 0.7957, 1.345", \
-            "0.271, 0.2938, 0.3558, 0.5061, 0.8364, 1.386", \
-            "0.3811, 0.4044, 0.4666, 0.6154, 0.9458, 1.496", \
-            "0.7882, 0.8182, 0.8863, 1.036, 1.365, 1.915", \
-            "1.155, 1.194, 1.273, 1.425, 1.753, 2.302" \
+            "0.2713, 0.2941, 0.3561, 0.5065, 0.8368, 1.387", \
+            "0.3627, 0.3855, 0.4475, 0.5974, 0.9277, 1.478", \
+            "0.5411, 0.5639, 0.6258, 0.7753, 1.106, 1.656", \
+            "0.6699, 0.6928, 0.7548, 0.9042, 1.235, 1.784" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03269, 0.05127, 0.1209, 0.3154, 0.7581, 1.496", \
-            "0.03299, 0.05152, 0.1212, 0.3158, 0.7581, 1.496", \
-            "0.03582, 0.05362, 0.1221, 0.316, 0.7582, 1.496", \
-            "0.05908, 0.07421, 0.1331, 0.3186, 0.7583, 1.496", \
-            "0.08516, 0.1019, 0.1542, 0.3269, 0.7605, 1.497" \
+            "0.03285, 0.05141, 0.1212, 0.3158, 0.7582, 1.496", \
+            "0.03389, 0.05226, 0.1214, 0.3158, 0.7582, 1.496", \
+            "0.04039, 0.05752, 0.1238, 0.316, 0.7581, 1.496", \
+            "0.04938, 0.06559, 0.1286, 0.3176, 0.7583, 1.496" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.009258, 0.00981, 0.01064, 0.01107, 0.01139, 0.01143", \
-            "0.008933, 0.009292, 0.01002, 0.0107, 0.01095, 0.01105", \
-            "0.009538, 0.009564, 0.01004, 0.0106, 0.01099, 0.01115", \
-            "0.01613, 0.01501, 0.01458, 0.01485, 0.01527, 0.01555", \
-            "0.02753, 0.0252, 0.02348, 0.0232, 0.02347, 0.0237" \
+            "0.008909, 0.00934, 0.01011, 0.01062, 0.01084, 0.01092", \
+            "0.009048, 0.009336, 0.009951, 0.01049, 0.01081, 0.01095", \
+            "0.01158, 0.01138, 0.01159, 0.01206, 0.01248, 0.01272", \
+            "0.01576, 0.01499, 0.01477, 0.01503, 0.01538, 0.01565" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02318, 0.02385, 0.02473, 0.0251, 0.02535, 0.02535", \
-            "0.02284, 0.02335, 0.02422, 0.02476, 0.02498, 0.02506", \
-            "0.02337, 0.02344, 0.02401, 0.0247, 0.02507, 0.02524", \
-            "0.02965, 0.02851, 0.02807, 0.02841, 0.02889, 0.02919", \
-            "0.04105, 0.03883, 0.03696, 0.03658, 0.03686, 0.0373" \
+            "0.02318, 0.02385, 0.02473, 0.0251, 0.02532, 0.02535", \
+            "0.02289, 0.02345, 0.02433, 0.02475, 0.02494, 0.02502", \
+            "0.02298, 0.02333, 0.02413, 0.02474, 0.02503, 0.02515", \
+            "0.02531, 0.0251, 0.02541, 0.026, 0.02645, 0.02667", \
+            "0.02937, 0.02855, 0.02831, 0.02864, 0.02914, 0.02942" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01135, 0.0119, 0.01273, 0.01318, 0.01334, 0.01339", \
-            "0.01106, 0.01143, 0.01216, 0.01282, 0.01307, 0.01315", \
-            "0.01167, 0.0117, 0.01217, 0.01274, 0.01313, 0.01329", \
-            "0.01834, 0.01721, 0.01678, 0.01704, 0.01746, 0.01775", \
-            "0.02991, 0.02757, 0.02581, 0.0255, 0.02575, 0.02601" \
+            "0.01104, 0.01148, 0.01225, 0.01276, 0.01298, 0.01306", \
+            "0.01119, 0.01147, 0.0121, 0.01264, 0.01295, 0.01308", \
+            "0.01374, 0.01354, 0.01373, 0.01421, 0.01463, 0.01486", \
+            "0.0179, 0.01716, 0.01691, 0.01717, 0.01753, 0.0178" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02108, 0.02178, 0.02265, 0.02301, 0.0233, 0.02327", \
-            "0.0207, 0.0212, 0.02207, 0.02261, 0.02283, 0.02291", \
-            "0.02123, 0.02129, 0.02187, 0.02254, 0.02291, 0.02309", \
-            "0.0276, 0.02644, 0.02597, 0.02631, 0.02679, 0.02709", \
-            "0.03919, 0.03694, 0.03502, 0.03464, 0.03494, 0.03534" \
+            "0.02108, 0.02178, 0.02265, 0.02301, 0.02327, 0.02327", \
+            "0.02074, 0.0213, 0.02218, 0.02258, 0.02276, 0.02284", \
+            "0.02082, 0.02118, 0.02197, 0.02258, 0.02286, 0.02299", \
+            "0.02311, 0.02292, 0.02325, 0.02384, 0.02428, 0.02451", \
+            "0.02722, 0.02635, 0.02616, 0.02651, 0.02698, 0.02726" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01151, 0.01207, 0.0129, 0.01336, 0.01345, 0.01351", \
-            "0.01113, 0.01169, 0.0125, 0.01312, 0.01325, 0.0133", \
-            "0.011, 0.01156, 0.01233, 0.01278, 0.01295, 0.01301", \
-            "0.01182, 0.01234, 0.01312, 0.01337, 0.01358, 0.0136", \
-            "0.01347, 0.01395, 0.0147, 0.01533, 0.01551, 0.01557" \
+            "0.01112, 0.01168, 0.01249, 0.01307, 0.01319, 0.01323", \
+            "0.01101, 0.01157, 0.01236, 0.01266, 0.01279, 0.01283", \
+            "0.01173, 0.01225, 0.01302, 0.01338, 0.01348, 0.01359", \
+            "0.01305, 0.01353, 0.0143, 0.0149, 0.01507, 0.01514" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02941, 0.03009, 0.03094, 0.03134, 0.03153, 0.03137", \
-            "0.02907, 0.02975, 0.03063, 0.03107, 0.03119, 0.03123", \
-            "0.02898, 0.02966, 0.03053, 0.03098, 0.03113, 0.03103", \
-            "0.02973, 0.03037, 0.03124, 0.03163, 0.03178, 0.03186", \
-            "0.03132, 0.03192, 0.03279, 0.03328, 0.03347, 0.03351" \
+            "0.02941, 0.03009, 0.03096, 0.03133, 0.03153, 0.03137", \
+            "0.02905, 0.02974, 0.0306, 0.03093, 0.03106, 0.03111", \
+            "0.029, 0.02968, 0.03055, 0.03088, 0.03101, 0.03124", \
+            "0.02961, 0.03027, 0.03117, 0.03168, 0.03171, 0.03187", \
+            "0.03095, 0.03155, 0.03238, 0.03294, 0.03302, 0.03312" \
           );
         }
       }
@@ -423,10 +423,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01871, 0.01929, 0.02012, 0.02047, 0.02084, 0.02087", \
-            "0.01818, 0.01872, 0.01953, 0.01987, 0.02003, 0.02008", \
-            "0.01797, 0.01838, 0.01911, 0.01981, 0.02006, 0.01995", \
-            "0.02083, 0.02087, 0.0213, 0.0219, 0.02228, 0.02248", \
-            "0.02677, 0.02646, 0.0266, 0.02705, 0.02749, 0.02773" \
+            "0.0182, 0.01876, 0.01958, 0.0199, 0.02003, 0.0201", \
+            "0.018, 0.01849, 0.01928, 0.01967, 0.01989, 0.02007", \
+            "0.0188, 0.01912, 0.01977, 0.02042, 0.02074, 0.02083", \
+            "0.02048, 0.02067, 0.02125, 0.02187, 0.02223, 0.02235" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01997, 0.0207, 0.02159, 0.02204, 0.02223, 0.02227", \
-            "0.01937, 0.02002, 0.02091, 0.02132, 0.02147, 0.02152", \
-            "0.01917, 0.01966, 0.0205, 0.02101, 0.02122, 0.0213", \
-            "0.0221, 0.02214, 0.02268, 0.02334, 0.02372, 0.02389", \
-            "0.02785, 0.02748, 0.02767, 0.02824, 0.02868, 0.0289" \
+            "0.0194, 0.02008, 0.02096, 0.02134, 0.02148, 0.02153", \
+            "0.01918, 0.01978, 0.02064, 0.02111, 0.02129, 0.02135", \
+            "0.01999, 0.02038, 0.02119, 0.02175, 0.02201, 0.02209", \
+            "0.02168, 0.0219, 0.02259, 0.02325, 0.02357, 0.0237" \
           );
         }
       }
@@ -448,21 +448,21 @@ library (flintmux_mux2tg_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01511, 0.01568, 0.01651, 0.01692, 0.01715, 0.01719", \
-            "0.01466, 0.01521, 0.01602, 0.01649, 0.01664, 0.01669", \
-            "0.01449, 0.01497, 0.01572, 0.0163, 0.0165, 0.01648", \
-            "0.01632, 0.0166, 0.01721, 0.01763, 0.01793, 0.01804", \
-            "0.02012, 0.0202, 0.02065, 0.02119, 0.0215, 0.02165" \
+            "0.01466, 0.01522, 0.01603, 0.01648, 0.01661, 0.01666", \
+            "0.01451, 0.01503, 0.01582, 0.01617, 0.01634, 0.01645", \
+            "0.01526, 0.01568, 0.0164, 0.0169, 0.01711, 0.01721", \
+            "0.01677, 0.0171, 0.01778, 0.01839, 0.01865, 0.01874" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02469, 0.0254, 0.02627, 0.02669, 0.02688, 0.02682", \
-            "0.02422, 0.02489, 0.02577, 0.02619, 0.02633, 0.02638", \
-            "0.02408, 0.02466, 0.02552, 0.026, 0.02618, 0.02617", \
-            "0.02592, 0.02626, 0.02696, 0.02748, 0.02775, 0.02787", \
-            "0.02959, 0.0297, 0.03023, 0.03076, 0.03107, 0.03121" \
+            "0.02469, 0.0254, 0.02627, 0.02668, 0.02688, 0.02682", \
+            "0.02422, 0.02491, 0.02578, 0.02614, 0.02627, 0.02632", \
+            "0.02409, 0.02473, 0.0256, 0.026, 0.02615, 0.02629", \
+            "0.0248, 0.02532, 0.02618, 0.02672, 0.02686, 0.02698", \
+            "0.02631, 0.02673, 0.02748, 0.02809, 0.0283, 0.02841" \
           );
         }
       }

@@ -99,10 +99,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1133, 0.1282, 0.1717, 0.2823, 0.5294, 0.9429", \
-            "0.18, 0.1975, 0.2423, 0.3528, 0.6005, 1.013", \
-            "0.3013, 0.3265, 0.3803, 0.491, 0.7376, 1.15", \
-            "0.5606, 0.601, 0.6939, 0.8353, 1.086, 1.497", \
-            "0.7854, 0.8359, 0.9625, 1.159, 1.444, 1.863" \
+            "0.1557, 0.1714, 0.2154, 0.3263, 0.5744, 0.9872", \
+            "0.2352, 0.2539, 0.2993, 0.4099, 0.6579, 1.071", \
+            "0.3966, 0.4248, 0.4832, 0.5942, 0.8407, 1.253", \
+            "0.5131, 0.548, 0.6233, 0.7423, 0.9877, 1.399" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02144, 0.03488, 0.09148, 0.2504, 0.61, 1.209", \
-            "0.02936, 0.04179, 0.09425, 0.2514, 0.6104, 1.209", \
-            "0.05017, 0.06429, 0.1085, 0.2553, 0.6116, 1.21", \
-            "0.1095, 0.1315, 0.1864, 0.3034, 0.6277, 1.216", \
-            "0.17, 0.1978, 0.2729, 0.4, 0.6864, 1.242" \
+            "0.02457, 0.03739, 0.09244, 0.2508, 0.6102, 1.209", \
+            "0.03317, 0.04515, 0.09559, 0.2518, 0.6106, 1.21", \
+            "0.06173, 0.07621, 0.1168, 0.2575, 0.6125, 1.211", \
+            "0.08901, 0.1067, 0.1494, 0.272, 0.6166, 1.213" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1193, 0.1338, 0.1719, 0.2609, 0.458, 0.7866", \
-            "0.1883, 0.2046, 0.2444, 0.3341, 0.5318, 0.8603", \
-            "0.3157, 0.3383, 0.3863, 0.4784, 0.6753, 1.003", \
-            "0.5779, 0.615, 0.6982, 0.8226, 1.029, 1.357", \
-            "0.8032, 0.8507, 0.9665, 1.142, 1.39, 1.734" \
+            "0.1585, 0.1736, 0.2123, 0.302, 0.5, 0.8287", \
+            "0.2368, 0.254, 0.2947, 0.3848, 0.5827, 0.9112", \
+            "0.3975, 0.4226, 0.4745, 0.5676, 0.7646, 1.093", \
+            "0.513, 0.5442, 0.6103, 0.7127, 0.9098, 1.237" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02151, 0.03278, 0.07437, 0.1908, 0.4575, 0.9026", \
-            "0.02787, 0.03851, 0.07792, 0.1924, 0.458, 0.9027", \
-            "0.04845, 0.05966, 0.09381, 0.1993, 0.4607, 0.9039", \
-            "0.1097, 0.1273, 0.1698, 0.2564, 0.4865, 0.9145", \
-            "0.1721, 0.1953, 0.2551, 0.3535, 0.5602, 0.9569" \
+            "0.02385, 0.03482, 0.07566, 0.1912, 0.4578, 0.9026", \
+            "0.03153, 0.04179, 0.07981, 0.1932, 0.4586, 0.9028", \
+            "0.0595, 0.07083, 0.1024, 0.203, 0.4624, 0.9056", \
+            "0.08674, 0.1005, 0.133, 0.2209, 0.4688, 0.9089" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1181, 0.133, 0.1765, 0.2871, 0.5343, 0.9478", \
-            "0.183, 0.2006, 0.2455, 0.3559, 0.6034, 1.016", \
-            "0.3038, 0.3291, 0.3831, 0.4938, 0.7404, 1.153", \
-            "0.565, 0.6056, 0.6994, 0.8421, 1.093, 1.504", \
-            "0.7932, 0.844, 0.9719, 1.171, 1.458, 1.878" \
+            "0.1578, 0.1736, 0.2175, 0.3285, 0.5765, 0.9893", \
+            "0.2366, 0.2552, 0.3006, 0.4113, 0.6593, 1.072", \
+            "0.3974, 0.4255, 0.484, 0.5949, 0.8414, 1.254", \
+            "0.5135, 0.5485, 0.6237, 0.7428, 0.9881, 1.399" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02144, 0.0349, 0.09147, 0.2504, 0.6099, 1.209", \
-            "0.02945, 0.04183, 0.09429, 0.2514, 0.6104, 1.209", \
-            "0.05045, 0.06463, 0.1088, 0.2553, 0.6115, 1.21", \
-            "0.1104, 0.1326, 0.1882, 0.3054, 0.6284, 1.216", \
-            "0.1716, 0.1997, 0.2759, 0.4039, 0.689, 1.243" \
+            "0.02452, 0.03734, 0.09237, 0.2508, 0.6102, 1.209", \
+            "0.03308, 0.04498, 0.09552, 0.2518, 0.6106, 1.21", \
+            "0.06168, 0.07619, 0.1168, 0.2575, 0.6126, 1.211", \
+            "0.08903, 0.1068, 0.1494, 0.2719, 0.6167, 1.213" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1128, 0.1273, 0.1653, 0.2543, 0.4516, 0.7816", \
-            "0.1849, 0.2012, 0.241, 0.3306, 0.5283, 0.8569", \
-            "0.3134, 0.336, 0.3842, 0.4765, 0.6733, 1.001", \
-            "0.5798, 0.6172, 0.7012, 0.8268, 1.034, 1.362", \
-            "0.8096, 0.8576, 0.9746, 1.152, 1.402, 1.747" \
+            "0.1553, 0.1704, 0.2091, 0.2988, 0.4967, 0.8254", \
+            "0.2341, 0.2514, 0.2922, 0.3823, 0.5801, 0.9086", \
+            "0.3953, 0.4204, 0.4725, 0.5656, 0.7626, 1.091", \
+            "0.5111, 0.5424, 0.6085, 0.7109, 0.9081, 1.235" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02146, 0.03274, 0.07436, 0.1908, 0.4576, 0.9027", \
-            "0.02789, 0.0385, 0.07794, 0.1924, 0.4581, 0.9027", \
-            "0.04872, 0.05995, 0.09405, 0.1995, 0.4606, 0.9039", \
-            "0.1106, 0.1284, 0.1714, 0.2582, 0.4874, 0.9149", \
-            "0.1735, 0.1971, 0.2576, 0.3568, 0.5633, 0.9585" \
+            "0.02388, 0.03484, 0.07562, 0.1914, 0.4579, 0.9028", \
+            "0.03172, 0.04196, 0.07997, 0.1933, 0.4586, 0.9028", \
+            "0.05963, 0.07099, 0.1025, 0.2029, 0.4625, 0.9056", \
+            "0.08678, 0.1005, 0.1332, 0.221, 0.4688, 0.9089" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1394, 0.1539, 0.1974, 0.3081, 0.5573, 0.9722", \
-            "0.1793, 0.1938, 0.2374, 0.3493, 0.5989, 1.012", \
-            "0.2558, 0.2703, 0.3139, 0.4254, 0.6748, 1.088", \
-            "0.4285, 0.4431, 0.4866, 0.5978, 0.8461, 1.259", \
-            "0.5652, 0.58, 0.6235, 0.7346, 0.9826, 1.395" \
+            "0.1775, 0.1921, 0.2357, 0.3477, 0.5977, 1.011", \
+            "0.241, 0.2556, 0.2992, 0.4109, 0.6605, 1.073", \
+            "0.3601, 0.3747, 0.4182, 0.5297, 0.7787, 1.192", \
+            "0.4489, 0.4637, 0.5073, 0.6186, 0.8674, 1.28" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0203, 0.03403, 0.09119, 0.2503, 0.61, 1.209", \
-            "0.0203, 0.03408, 0.0913, 0.2505, 0.61, 1.209", \
-            "0.02029, 0.03407, 0.09121, 0.2506, 0.6102, 1.209", \
-            "0.02073, 0.03438, 0.09136, 0.2505, 0.6102, 1.209", \
-            "0.0214, 0.03482, 0.09147, 0.2504, 0.6102, 1.209" \
+            "0.02027, 0.03406, 0.09124, 0.2506, 0.6102, 1.209", \
+            "0.0203, 0.03406, 0.09125, 0.2505, 0.6102, 1.209", \
+            "0.02074, 0.03436, 0.09131, 0.2506, 0.6102, 1.209", \
+            "0.02159, 0.03494, 0.09152, 0.2506, 0.6102, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1486, 0.1629, 0.2008, 0.29, 0.4889, 0.8184", \
-            "0.1859, 0.2003, 0.2383, 0.3282, 0.5281, 0.8568", \
-            "0.2623, 0.2766, 0.3145, 0.4043, 0.6028, 0.9315", \
-            "0.4305, 0.4448, 0.4828, 0.5721, 0.7699, 1.099", \
-            "0.5537, 0.5681, 0.6061, 0.6955, 0.8933, 1.222" \
+            "0.1858, 0.2001, 0.2382, 0.3283, 0.5282, 0.8568", \
+            "0.2513, 0.2656, 0.3036, 0.3936, 0.5927, 0.9213", \
+            "0.3684, 0.3828, 0.4208, 0.5106, 0.7091, 1.038", \
+            "0.4516, 0.4661, 0.5042, 0.5939, 0.7922, 1.121" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02084, 0.03219, 0.07406, 0.1908, 0.4576, 0.9026", \
-            "0.02083, 0.03228, 0.07412, 0.1911, 0.4578, 0.9026", \
-            "0.02085, 0.03228, 0.07423, 0.1911, 0.4578, 0.9028", \
-            "0.02115, 0.03245, 0.07431, 0.1909, 0.4579, 0.9027", \
-            "0.02147, 0.03271, 0.07437, 0.191, 0.4576, 0.9027" \
+            "0.02082, 0.03223, 0.0742, 0.1909, 0.4579, 0.9027", \
+            "0.02086, 0.03229, 0.07422, 0.191, 0.4579, 0.9028", \
+            "0.0212, 0.0325, 0.07423, 0.191, 0.4579, 0.9028", \
+            "0.02176, 0.03295, 0.0744, 0.191, 0.4577, 0.9027" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1184, 0.1329, 0.1764, 0.2872, 0.536, 0.9489", \
-            "0.1694, 0.184, 0.2276, 0.3389, 0.5869, 0.9998", \
-            "0.2903, 0.3063, 0.3501, 0.4607, 0.7079, 1.121", \
-            "0.6009, 0.6246, 0.6753, 0.7852, 1.032, 1.445", \
-            "0.7922, 0.822, 0.8843, 0.9967, 1.243, 1.654" \
+            "0.1571, 0.1718, 0.2153, 0.3266, 0.5757, 0.9885", \
+            "0.2255, 0.2406, 0.2842, 0.3955, 0.6438, 1.057", \
+            "0.3553, 0.3728, 0.4175, 0.5283, 0.7764, 1.189", \
+            "0.4481, 0.4683, 0.5151, 0.6257, 0.8734, 1.286" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02023, 0.03397, 0.09118, 0.2503, 0.61, 1.209", \
-            "0.02098, 0.03455, 0.0914, 0.2506, 0.6102, 1.209", \
-            "0.02588, 0.03817, 0.09245, 0.2507, 0.6102, 1.209", \
-            "0.0468, 0.05948, 0.1033, 0.253, 0.6106, 1.21", \
-            "0.06562, 0.08125, 0.1224, 0.259, 0.612, 1.21" \
+            "0.02061, 0.03429, 0.09134, 0.2507, 0.6102, 1.209", \
+            "0.02248, 0.03564, 0.0917, 0.2505, 0.6102, 1.209", \
+            "0.02976, 0.04178, 0.09388, 0.251, 0.6101, 1.209", \
+            "0.03691, 0.04903, 0.09742, 0.2518, 0.6102, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1153, 0.1296, 0.1675, 0.2565, 0.4549, 0.7841", \
-            "0.1693, 0.1837, 0.2216, 0.3108, 0.5096, 0.8383", \
-            "0.2913, 0.3065, 0.3451, 0.4344, 0.6316, 0.9603", \
-            "0.6043, 0.6257, 0.6713, 0.7621, 0.9585, 1.287", \
-            "0.8372, 0.8638, 0.9191, 1.014, 1.211, 1.538" \
+            "0.154, 0.1684, 0.2064, 0.2962, 0.4944, 0.8231", \
+            "0.2192, 0.2337, 0.2719, 0.3615, 0.5597, 0.8884", \
+            "0.3495, 0.3657, 0.4053, 0.4951, 0.6929, 1.022", \
+            "0.4471, 0.4654, 0.5073, 0.5976, 0.7951, 1.124" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02079, 0.03216, 0.07403, 0.1908, 0.4576, 0.9027", \
-            "0.02126, 0.03255, 0.07436, 0.1911, 0.4577, 0.9027", \
-            "0.02499, 0.03545, 0.07564, 0.1911, 0.4579, 0.9027", \
-            "0.04528, 0.05546, 0.08889, 0.1961, 0.4586, 0.9028", \
-            "0.06372, 0.07585, 0.1077, 0.2053, 0.4618, 0.904" \
+            "0.02104, 0.03243, 0.0743, 0.1909, 0.4578, 0.9028", \
+            "0.02217, 0.03332, 0.07455, 0.1912, 0.4577, 0.9027", \
+            "0.02811, 0.03839, 0.07742, 0.1917, 0.4579, 0.9028", \
+            "0.03488, 0.04498, 0.0818, 0.1935, 0.4582, 0.9028" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1394, 0.1539, 0.1974, 0.3081, 0.5573, 0.9722", \
-            "0.1793, 0.1938, 0.2374, 0.3493, 0.5989, 1.012", \
-            "0.2903, 0.3063, 0.3501, 0.4607, 0.7079, 1.121", \
-            "0.6009, 0.6246, 0.6753, 0.7852, 1.032, 1.445", \
-            "0.7922, 0.822, 0.8843, 0.9967, 1.243, 1.654" \
+            "0.1775, 0.1921, 0.2357, 0.3477, 0.5977, 1.011", \
+            "0.241, 0.2556, 0.2992, 0.4109, 0.6605, 1.073", \
+            "0.3601, 0.3747, 0.4182, 0.5297, 0.7787, 1.192", \
+            "0.4489, 0.4683, 0.5151, 0.6257, 0.8734, 1.286" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0203, 0.03403, 0.09119, 0.2503, 0.61, 1.209", \
-            "0.02098, 0.03455, 0.0914, 0.2506, 0.6102, 1.209", \
-            "0.02588, 0.03817, 0.09245, 0.2507, 0.6102, 1.209", \
-            "0.0468, 0.05948, 0.1033, 0.253, 0.6106, 1.21", \
-            "0.06562, 0.08125, 0.1224, 0.259, 0.612, 1.21" \
+            "0.02061, 0.03429, 0.09134, 0.2507, 0.6102, 1.209", \
+            "0.02248, 0.03564, 0.0917, 0.2505, 0.6102, 1.209", \
+            "0.02976, 0.04178, 0.09388, 0.251, 0.6102, 1.209", \
+            "0.03691, 0.04903, 0.09742, 0.2518, 0.6102, 1.209" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1486, 0.1629, 0.2008, 0.29, 0.4889, 0.8184", \
-            "0.1859, 0.2003, 0.2383, 0.3282, 0.5281, 0.8568", \
-            "0.2913, 0.3065, 0.3451, 0.4344, 0.6316, 0.9603", \
-            "0.6043, 0.6257, 0.6713, 0.7621, 0.9585, 1.287", \
-            "0.8372, 0.8638, 0.9191, 1.014, 1.211, 1.538" \
+            "0.1858, 0.2001, 0.2382, 0.3283, 0.5282, 0.8568", \
+            "0.2513, 0.2656, 0.3036, 0.3936, 0.5927, 0.9213", \
+            "0.3684, 0.3828, 0.4208, 0.5106, 0.7091, 1.038", \
+            "0.4516, 0.4661, 0.5073, 0.5976, 0.7951, 1.124" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02084, 0.03219, 0.07406, 0.1908, 0.4576, 0.9027", \
-            "0.02126, 0.03255, 0.07436, 0.1911, 0.4578, 0.9027", \
-            "0.02499, 0.03545, 0.07564, 0.1911, 0.4579, 0.9028", \
-            "0.04528, 0.05546, 0.08889, 0.1961, 0.4586, 0.9028", \
-            "0.06372, 0.07585, 0.1077, 0.2053, 0.4618, 0.904" \
+            "0.02104, 0.03243, 0.0743, 0.1909, 0.4579, 0.9028", \
+            "0.02217, 0.03332, 0.07455, 0.1912, 0.4579, 0.9028", \
+            "0.02811, 0.03839, 0.07742, 0.1917, 0.4579, 0.9028", \
+            "0.03488, 0.04498, 0.0818, 0.1935, 0.4582, 0.9028" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01171, 0.01232, 0.0134, 0.01412, 0.01452, 0.01514", \
-            "0.01162, 0.0119, 0.0127, 0.01352, 0.01394, 0.01409", \
-            "0.01448, 0.01401, 0.01417, 0.01482, 0.01536, 0.01566", \
-            "0.03444, 0.03153, 0.02936, 0.02904, 0.02939, 0.02971", \
-            "0.06478, 0.06021, 0.05475, 0.05261, 0.05191, 0.05202" \
+            "0.01145, 0.01187, 0.0128, 0.0137, 0.01436, 0.01447", \
+            "0.01253, 0.0126, 0.0132, 0.01401, 0.01469, 0.01493", \
+            "0.01981, 0.01875, 0.01843, 0.01878, 0.01924, 0.01958", \
+            "0.03036, 0.02807, 0.02676, 0.02651, 0.02681, 0.02712" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02922, 0.03002, 0.03118, 0.03169, 0.0321, 0.03208", \
-            "0.02911, 0.02946, 0.03052, 0.03135, 0.03157, 0.03171", \
-            "0.03186, 0.03125, 0.03165, 0.03244, 0.03302, 0.0333", \
-            "0.05186, 0.04868, 0.04643, 0.04618, 0.0467, 0.04721", \
-            "0.08251, 0.07813, 0.07248, 0.06982, 0.06975, 0.06995" \
+            "0.02922, 0.03002, 0.03118, 0.03169, 0.0321, 0.03204", \
+            "0.02897, 0.02958, 0.0307, 0.03128, 0.03185, 0.03194", \
+            "0.02993, 0.03011, 0.03095, 0.03179, 0.03236, 0.03256", \
+            "0.03705, 0.03592, 0.0357, 0.03625, 0.0369, 0.03722", \
+            "0.04765, 0.04527, 0.04382, 0.04395, 0.04441, 0.0448" \
           );
         }
       }
@@ -371,10 +371,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01442, 0.01503, 0.0161, 0.01681, 0.01724, 0.01708", \
-            "0.01437, 0.01464, 0.01544, 0.01627, 0.01664, 0.01678", \
-            "0.01728, 0.01675, 0.01692, 0.01758, 0.01812, 0.01841", \
-            "0.03755, 0.03454, 0.03234, 0.03199, 0.03233, 0.03268", \
-            "0.06822, 0.06366, 0.05813, 0.05585, 0.05532, 0.05526" \
+            "0.01419, 0.01462, 0.01555, 0.01643, 0.0171, 0.01721", \
+            "0.01527, 0.01537, 0.01595, 0.01677, 0.01745, 0.01769", \
+            "0.02256, 0.02154, 0.02118, 0.02153, 0.022, 0.02235", \
+            "0.03312, 0.03084, 0.0295, 0.02932, 0.02958, 0.02989" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02649, 0.02731, 0.02847, 0.02898, 0.02939, 0.02991", \
-            "0.02633, 0.0267, 0.02775, 0.02859, 0.02884, 0.02898", \
-            "0.02904, 0.02851, 0.02888, 0.02968, 0.03025, 0.03053", \
-            "0.04927, 0.04623, 0.0439, 0.04364, 0.04416, 0.04465", \
-            "0.08057, 0.07615, 0.07037, 0.06774, 0.06715, 0.06772" \
+            "0.0262, 0.02681, 0.02793, 0.02851, 0.02911, 0.02918", \
+            "0.02715, 0.02729, 0.02817, 0.029, 0.02957, 0.02977", \
+            "0.03429, 0.03307, 0.03294, 0.03349, 0.03412, 0.03444", \
+            "0.04489, 0.04251, 0.04109, 0.04107, 0.04164, 0.04202" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01435, 0.01503, 0.01611, 0.01679, 0.01658, 0.01644", \
-            "0.01391, 0.01459, 0.01566, 0.0163, 0.01739, 0.01748", \
-            "0.01404, 0.0147, 0.01577, 0.01659, 0.01758, 0.01767", \
-            "0.01676, 0.01736, 0.01836, 0.019, 0.02006, 0.02016", \
-            "0.02096, 0.0215, 0.02246, 0.02321, 0.02336, 0.02348" \
+            "0.0139, 0.01458, 0.01564, 0.0161, 0.01568, 0.01574", \
+            "0.01404, 0.01471, 0.01577, 0.01622, 0.01592, 0.01599", \
+            "0.01621, 0.01684, 0.01785, 0.01832, 0.01942, 0.01953", \
+            "0.01982, 0.02036, 0.02136, 0.02199, 0.02163, 0.02168" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03711, 0.03797, 0.03911, 0.03965, 0.0397, 0.03916", \
-            "0.03676, 0.03762, 0.03877, 0.03954, 0.04014, 0.04028", \
-            "0.03697, 0.0378, 0.03895, 0.0394, 0.03969, 0.03977", \
-            "0.03972, 0.04049, 0.04164, 0.04235, 0.04226, 0.04269", \
-            "0.04404, 0.04475, 0.04589, 0.04647, 0.04664, 0.04675" \
+            "0.03675, 0.03761, 0.03876, 0.03953, 0.04009, 0.04018", \
+            "0.03699, 0.03783, 0.03899, 0.03949, 0.03974, 0.03982", \
+            "0.03925, 0.03993, 0.04113, 0.04189, 0.04213, 0.04197", \
+            "0.04289, 0.04359, 0.04466, 0.04546, 0.04557, 0.04572" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02342, 0.02412, 0.02521, 0.02575, 0.02614, 0.02664", \
-            "0.02281, 0.02341, 0.02445, 0.02484, 0.02574, 0.0257", \
-            "0.02349, 0.02382, 0.02467, 0.02535, 0.0264, 0.02654", \
-            "0.03347, 0.03302, 0.03323, 0.03386, 0.03441, 0.03464", \
-            "0.04928, 0.04811, 0.04776, 0.04808, 0.04868, 0.04903" \
+            "0.02342, 0.02412, 0.02521, 0.02574, 0.02614, 0.02664", \
+            "0.02285, 0.0235, 0.02457, 0.02498, 0.02607, 0.02601", \
+            "0.02303, 0.02354, 0.02453, 0.0253, 0.0256, 0.02568", \
+            "0.02593, 0.02615, 0.02685, 0.02776, 0.02844, 0.02844", \
+            "0.03067, 0.03056, 0.03113, 0.03186, 0.03258, 0.03284" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02496, 0.02585, 0.02703, 0.02764, 0.0278, 0.0278", \
-            "0.02424, 0.025, 0.02616, 0.02693, 0.02722, 0.02728", \
-            "0.025, 0.02542, 0.02645, 0.02739, 0.02804, 0.02818", \
-            "0.03474, 0.0343, 0.03465, 0.03542, 0.03601, 0.03626", \
-            "0.05001, 0.04873, 0.04844, 0.04901, 0.04958, 0.0499" \
+            "0.0243, 0.02512, 0.02628, 0.02703, 0.02707, 0.02712", \
+            "0.02441, 0.02508, 0.02621, 0.02695, 0.02705, 0.02714", \
+            "0.02717, 0.02748, 0.02846, 0.02925, 0.02962, 0.02981", \
+            "0.03168, 0.03173, 0.03246, 0.03333, 0.03377, 0.03395" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01888, 0.01957, 0.02066, 0.02127, 0.02136, 0.02154", \
-            "0.01836, 0.019, 0.02006, 0.02057, 0.02157, 0.02159", \
-            "0.01877, 0.01926, 0.02022, 0.02097, 0.02199, 0.02211", \
-            "0.02512, 0.02519, 0.0258, 0.02643, 0.02724, 0.0274", \
-            "0.03512, 0.03481, 0.03511, 0.03565, 0.03602, 0.03625" \
+            "0.01888, 0.01957, 0.02066, 0.02126, 0.02136, 0.02154", \
+            "0.01838, 0.01904, 0.02011, 0.02054, 0.02088, 0.02088", \
+            "0.01854, 0.01912, 0.02015, 0.02076, 0.02076, 0.02084", \
+            "0.02107, 0.0215, 0.02235, 0.02304, 0.02393, 0.02398", \
+            "0.02524, 0.02546, 0.02624, 0.02693, 0.02711, 0.02726" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2tg_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03104, 0.03191, 0.03307, 0.03364, 0.03375, 0.03348", \
-            "0.0305, 0.03131, 0.03246, 0.03324, 0.03368, 0.03378", \
-            "0.03098, 0.03161, 0.0327, 0.0334, 0.03386, 0.03397", \
-            "0.03723, 0.03739, 0.03814, 0.03889, 0.03913, 0.03947", \
-            "0.04703, 0.04674, 0.04716, 0.04774, 0.04811, 0.04832" \
+            "0.03053, 0.03136, 0.03252, 0.03328, 0.03358, 0.03365", \
+            "0.0307, 0.03145, 0.0326, 0.03322, 0.03339, 0.03348", \
+            "0.03321, 0.0337, 0.03479, 0.03557, 0.03588, 0.03589", \
+            "0.03728, 0.03766, 0.03856, 0.03939, 0.03967, 0.03983" \
           );
         }
       }

@@ -98,44 +98,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06923, 0.08005, 0.11, 0.1812, 0.3394, 0.6031", \
-            "0.1002, 0.1116, 0.1422, 0.2139, 0.3722, 0.6341", \
-            "0.1527, 0.1669, 0.2012, 0.2737, 0.4316, 0.6938", \
-            "0.2845, 0.306, 0.3568, 0.4426, 0.6058, 0.8689", \
-            "0.4084, 0.435, 0.5009, 0.6088, 0.7879, 1.061" \
+            "0.06868, 0.07947, 0.1095, 0.1806, 0.3389, 0.6028", \
+            "0.0926, 0.1038, 0.1342, 0.2057, 0.3644, 0.6264", \
+            "0.1352, 0.1481, 0.1804, 0.2524, 0.4107, 0.6728", \
+            "0.2237, 0.2414, 0.2818, 0.3573, 0.5163, 0.7785", \
+            "0.2956, 0.3166, 0.3655, 0.4479, 0.6104, 0.8752" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01744, 0.02689, 0.0626, 0.1632, 0.3934, 0.7776", \
-            "0.01942, 0.0288, 0.06382, 0.1636, 0.3936, 0.7777", \
-            "0.02792, 0.03761, 0.06979, 0.1659, 0.3947, 0.7781", \
-            "0.05346, 0.06672, 0.1018, 0.1876, 0.4049, 0.7826", \
-            "0.07962, 0.09569, 0.1395, 0.2269, 0.4349, 0.8031" \
+            "0.01741, 0.02685, 0.06258, 0.1632, 0.3934, 0.7776", \
+            "0.01881, 0.02819, 0.06338, 0.1635, 0.3934, 0.7777", \
+            "0.02417, 0.03344, 0.06669, 0.1648, 0.3942, 0.7779", \
+            "0.03976, 0.0507, 0.08144, 0.1718, 0.3971, 0.7796", \
+            "0.05393, 0.06653, 0.09952, 0.1844, 0.4058, 0.7855" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07665, 0.08783, 0.1159, 0.1773, 0.3096, 0.5313", \
-            "0.1038, 0.1153, 0.1445, 0.2065, 0.3401, 0.5596", \
-            "0.1529, 0.1668, 0.1997, 0.2638, 0.3971, 0.6168", \
-            "0.2645, 0.2849, 0.3331, 0.4129, 0.5549, 0.7773", \
-            "0.3516, 0.3772, 0.4396, 0.5414, 0.7041, 0.9411" \
+            "0.07621, 0.08736, 0.1155, 0.1768, 0.3092, 0.5308", \
+            "0.09854, 0.1098, 0.1386, 0.2005, 0.334, 0.5534", \
+            "0.1373, 0.1501, 0.1811, 0.2442, 0.3775, 0.5971", \
+            "0.2124, 0.2293, 0.2681, 0.3365, 0.4713, 0.6913", \
+            "0.2655, 0.2854, 0.3317, 0.408, 0.548, 0.7714" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01811, 0.02645, 0.05492, 0.133, 0.3148, 0.6198", \
-            "0.01989, 0.02825, 0.05639, 0.1339, 0.3154, 0.6199", \
-            "0.02785, 0.03659, 0.06338, 0.1376, 0.3167, 0.6206", \
-            "0.05319, 0.06473, 0.09514, 0.1645, 0.3331, 0.6285", \
-            "0.07983, 0.09393, 0.1319, 0.2065, 0.3722, 0.6591" \
+            "0.01807, 0.02642, 0.05491, 0.133, 0.3148, 0.6198", \
+            "0.01931, 0.02766, 0.05584, 0.1337, 0.3153, 0.6199", \
+            "0.02449, 0.0329, 0.06003, 0.1357, 0.3164, 0.6204", \
+            "0.03949, 0.04908, 0.07545, 0.1456, 0.3205, 0.6228", \
+            "0.05346, 0.06436, 0.09272, 0.1603, 0.3316, 0.6307" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06807, 0.07883, 0.1087, 0.1799, 0.3379, 0.6016", \
-            "0.1008, 0.1123, 0.143, 0.2145, 0.3726, 0.6346", \
-            "0.1567, 0.1714, 0.2065, 0.2793, 0.4373, 0.6995", \
-            "0.3008, 0.3235, 0.3777, 0.468, 0.6336, 0.8974", \
-            "0.4409, 0.4692, 0.5404, 0.658, 0.8446, 1.121" \
+            "0.06748, 0.07822, 0.1081, 0.1792, 0.3374, 0.6013", \
+            "0.09216, 0.1033, 0.1337, 0.2051, 0.3639, 0.6258", \
+            "0.1352, 0.1481, 0.1804, 0.2524, 0.4107, 0.6728", \
+            "0.2238, 0.2415, 0.2821, 0.3575, 0.5165, 0.7788", \
+            "0.2957, 0.3167, 0.3658, 0.4482, 0.6107, 0.8755" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01728, 0.02672, 0.06247, 0.1631, 0.3933, 0.7776", \
-            "0.01962, 0.02901, 0.06391, 0.1636, 0.3936, 0.7777", \
-            "0.02906, 0.03895, 0.07096, 0.1664, 0.3949, 0.7782", \
-            "0.05742, 0.07155, 0.1087, 0.1941, 0.4083, 0.7839", \
-            "0.08685, 0.1042, 0.1517, 0.2429, 0.4467, 0.8094" \
+            "0.01722, 0.02667, 0.06243, 0.1631, 0.3933, 0.7776", \
+            "0.01869, 0.02811, 0.06332, 0.1635, 0.3934, 0.7777", \
+            "0.02421, 0.03347, 0.06666, 0.1648, 0.3943, 0.778", \
+            "0.03987, 0.05083, 0.08146, 0.1718, 0.3972, 0.7797", \
+            "0.05407, 0.0667, 0.09961, 0.1843, 0.4058, 0.7856" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.07873, 0.08993, 0.1181, 0.1795, 0.3121, 0.5335", \
-            "0.1055, 0.1171, 0.1464, 0.2085, 0.3421, 0.5617", \
-            "0.1571, 0.1713, 0.2048, 0.2694, 0.4029, 0.6226", \
-            "0.28, 0.3016, 0.3527, 0.4369, 0.5819, 0.8055", \
-            "0.3775, 0.4048, 0.4723, 0.583, 0.7546, 0.9963" \
+            "0.07828, 0.08946, 0.1176, 0.1791, 0.3118, 0.533", \
+            "0.09983, 0.1111, 0.14, 0.202, 0.3354, 0.5549", \
+            "0.138, 0.1508, 0.1819, 0.245, 0.3785, 0.5981", \
+            "0.2129, 0.2297, 0.2685, 0.3369, 0.4718, 0.6919", \
+            "0.2658, 0.2857, 0.332, 0.4083, 0.5483, 0.7718" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01817, 0.02652, 0.05504, 0.1331, 0.3148, 0.6198", \
-            "0.02006, 0.02846, 0.0566, 0.1341, 0.3155, 0.62", \
-            "0.02871, 0.03759, 0.06446, 0.1385, 0.317, 0.6207", \
-            "0.05709, 0.06932, 0.1015, 0.1715, 0.3381, 0.6308", \
-            "0.08729, 0.1026, 0.1437, 0.2222, 0.3861, 0.6687" \
+            "0.01811, 0.02649, 0.05499, 0.1331, 0.3148, 0.6198", \
+            "0.01937, 0.02774, 0.05601, 0.1338, 0.3153, 0.6199", \
+            "0.02448, 0.03295, 0.06021, 0.1359, 0.3165, 0.6205", \
+            "0.03943, 0.04903, 0.07543, 0.1457, 0.3207, 0.6229", \
+            "0.05343, 0.06429, 0.09272, 0.1604, 0.3318, 0.6309" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05589, 0.06675, 0.09675, 0.1678, 0.3254, 0.588", \
-            "0.0948, 0.1076, 0.1393, 0.2109, 0.3688, 0.6307", \
-            "0.1749, 0.1942, 0.2362, 0.3099, 0.4673, 0.7293", \
-            "0.3609, 0.3905, 0.4659, 0.5829, 0.7546, 1.018", \
-            "0.4814, 0.5175, 0.6149, 0.7793, 1.006, 1.291" \
+            "0.07995, 0.09168, 0.1225, 0.194, 0.3524, 0.6144", \
+            "0.1176, 0.1321, 0.1656, 0.2375, 0.3958, 0.658", \
+            "0.1903, 0.2099, 0.2554, 0.3328, 0.4917, 0.754", \
+            "0.2461, 0.2688, 0.3244, 0.4131, 0.5769, 0.8428" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,21 +210,21 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0172, 0.02661, 0.06243, 0.1631, 0.3933, 0.7775", \
-            "0.02441, 0.03286, 0.06553, 0.1642, 0.3936, 0.7777", \
-            "0.04459, 0.05564, 0.08255, 0.1695, 0.3955, 0.7785", \
-            "0.1015, 0.1191, 0.1656, 0.2394, 0.4249, 0.7884", \
-            "0.1615, 0.1823, 0.2444, 0.3487, 0.5192, 0.8424" \
+            "0.02056, 0.02958, 0.06401, 0.1637, 0.3938, 0.7775", \
+            "0.02868, 0.03816, 0.06903, 0.1654, 0.3947, 0.7782", \
+            "0.04778, 0.06035, 0.09147, 0.1762, 0.3989, 0.7805", \
+            "0.06605, 0.08005, 0.1166, 0.1957, 0.4114, 0.789" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06144, 0.07231, 0.1003, 0.1612, 0.2933, 0.5133", \
-            "0.0977, 0.1099, 0.1397, 0.2016, 0.3342, 0.5534", \
-            "0.1778, 0.1952, 0.2331, 0.2987, 0.4303, 0.65", \
-            "0.3248, 0.3524, 0.4196, 0.5203, 0.6692, 0.8921", \
-            "0.3763, 0.4105, 0.4996, 0.6433, 0.8359, 1.081" \
+            "0.06144, 0.07232, 0.1003, 0.1612, 0.2933, 0.5133", \
+            "0.08533, 0.09681, 0.1257, 0.1875, 0.3205, 0.5398", \
+            "0.1219, 0.1356, 0.1672, 0.2302, 0.3636, 0.5833", \
+            "0.1882, 0.2065, 0.2485, 0.3179, 0.4525, 0.6724", \
+            "0.2349, 0.2564, 0.3076, 0.388, 0.5287, 0.7528" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01741, 0.02575, 0.05441, 0.1327, 0.3145, 0.6197", \
-            "0.02317, 0.031, 0.05801, 0.1344, 0.3153, 0.6196", \
-            "0.04191, 0.05076, 0.07345, 0.1417, 0.3186, 0.6213", \
-            "0.09817, 0.1123, 0.1463, 0.2028, 0.349, 0.6339", \
-            "0.1582, 0.176, 0.2244, 0.2995, 0.4309, 0.6873" \
+            "0.02024, 0.02845, 0.0563, 0.1339, 0.3148, 0.6195", \
+            "0.02808, 0.03633, 0.06201, 0.1367, 0.3168, 0.6206", \
+            "0.04731, 0.05767, 0.08344, 0.1495, 0.3225, 0.6237", \
+            "0.06577, 0.07763, 0.1076, 0.1702, 0.3372, 0.6339" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08361, 0.09439, 0.1242, 0.1953, 0.3539, 0.6178", \
-            "0.1163, 0.1271, 0.157, 0.2282, 0.3872, 0.6493", \
-            "0.1652, 0.1759, 0.2058, 0.2771, 0.4352, 0.6972", \
-            "0.2376, 0.2488, 0.2789, 0.3501, 0.5072, 0.769", \
-            "0.2339, 0.2455, 0.276, 0.3475, 0.5049, 0.7668" \
+            "0.1093, 0.12, 0.1499, 0.2213, 0.3811, 0.6431", \
+            "0.1447, 0.1554, 0.1853, 0.2566, 0.4154, 0.6774", \
+            "0.2051, 0.2165, 0.2471, 0.319, 0.4775, 0.7394", \
+            "0.2428, 0.2555, 0.2871, 0.3599, 0.5188, 0.7808" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,21 +261,21 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01744, 0.02688, 0.0626, 0.1631, 0.3933, 0.7776", \
-            "0.0173, 0.02689, 0.06275, 0.1632, 0.3937, 0.7776", \
-            "0.01755, 0.02698, 0.06262, 0.1631, 0.3933, 0.7775", \
-            "0.01963, 0.02866, 0.06342, 0.1633, 0.3934, 0.7771", \
-            "0.02139, 0.03015, 0.06426, 0.1639, 0.3937, 0.7774" \
+            "0.01724, 0.0268, 0.06261, 0.1633, 0.3936, 0.7776", \
+            "0.01747, 0.02697, 0.06256, 0.1631, 0.3935, 0.7776", \
+            "0.02026, 0.02929, 0.06403, 0.1641, 0.3936, 0.7773", \
+            "0.02393, 0.03277, 0.0662, 0.1659, 0.3945, 0.7771" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09272, 0.1037, 0.1319, 0.1933, 0.3263, 0.5469", \
-            "0.1215, 0.1323, 0.1605, 0.222, 0.3552, 0.5745", \
-            "0.1728, 0.1836, 0.2117, 0.2728, 0.4056, 0.625", \
-            "0.2906, 0.3018, 0.3304, 0.3916, 0.5229, 0.7422", \
-            "0.3748, 0.3864, 0.4155, 0.4774, 0.6095, 0.829" \
+            "0.09273, 0.1037, 0.132, 0.1933, 0.3263, 0.5469", \
+            "0.1162, 0.1271, 0.1552, 0.2168, 0.3504, 0.5699", \
+            "0.1531, 0.164, 0.1921, 0.2534, 0.3866, 0.6058", \
+            "0.2296, 0.2409, 0.2697, 0.3319, 0.4656, 0.685", \
+            "0.2903, 0.3025, 0.3325, 0.3961, 0.5315, 0.7514" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01818, 0.0265, 0.05501, 0.1331, 0.3148, 0.6199", \
-            "0.01794, 0.02641, 0.05503, 0.1334, 0.3153, 0.6197", \
-            "0.01792, 0.02629, 0.05482, 0.1331, 0.3151, 0.6199", \
-            "0.02001, 0.02814, 0.05598, 0.1334, 0.3146, 0.6192", \
-            "0.02189, 0.02981, 0.05715, 0.1343, 0.3158, 0.6198" \
+            "0.01784, 0.02627, 0.05493, 0.133, 0.3151, 0.6198", \
+            "0.0179, 0.02633, 0.05481, 0.1327, 0.3146, 0.6196", \
+            "0.02014, 0.02838, 0.05642, 0.1343, 0.3157, 0.6196", \
+            "0.02351, 0.03158, 0.05894, 0.1371, 0.3181, 0.6204" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08361, 0.09439, 0.1242, 0.1953, 0.3539, 0.6178", \
-            "0.1163, 0.1271, 0.157, 0.2282, 0.3872, 0.6493", \
-            "0.1749, 0.1942, 0.2362, 0.3099, 0.4673, 0.7293", \
-            "0.3609, 0.3905, 0.4659, 0.5829, 0.7546, 1.018", \
-            "0.4814, 0.5175, 0.6149, 0.7793, 1.006, 1.291" \
+            "0.1093, 0.12, 0.1499, 0.2213, 0.3811, 0.6431", \
+            "0.1447, 0.1554, 0.1853, 0.2566, 0.4154, 0.6774", \
+            "0.2051, 0.2165, 0.2554, 0.3328, 0.4917, 0.754", \
+            "0.2461, 0.2688, 0.3244, 0.4131, 0.5769, 0.8428" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,21 +310,21 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01744, 0.02688, 0.0626, 0.1631, 0.3933, 0.7776", \
-            "0.02441, 0.03286, 0.06553, 0.1642, 0.3937, 0.7777", \
-            "0.04459, 0.05564, 0.08255, 0.1695, 0.3955, 0.7785", \
-            "0.1015, 0.1191, 0.1656, 0.2394, 0.4249, 0.7884", \
-            "0.1615, 0.1823, 0.2444, 0.3487, 0.5192, 0.8424" \
+            "0.02056, 0.02958, 0.06401, 0.1637, 0.3938, 0.7776", \
+            "0.02868, 0.03816, 0.06903, 0.1654, 0.3947, 0.7782", \
+            "0.04778, 0.06035, 0.09147, 0.1762, 0.3989, 0.7805", \
+            "0.06605, 0.08005, 0.1166, 0.1957, 0.4114, 0.789" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09272, 0.1037, 0.1319, 0.1933, 0.3263, 0.5469", \
-            "0.1215, 0.1323, 0.1605, 0.222, 0.3552, 0.5745", \
-            "0.1778, 0.1952, 0.2331, 0.2987, 0.4303, 0.65", \
-            "0.3248, 0.3524, 0.4196, 0.5203, 0.6692, 0.8921", \
-            "0.3763, 0.4105, 0.4996, 0.6433, 0.8359, 1.081" \
+            "0.09273, 0.1037, 0.132, 0.1933, 0.3263, 0.5469", \
+            "0.1162, 0.1271, 0.1552, 0.2168, 0.3504, 0.5699", \
+            "0.1531, 0.164, 0.1921, 0.2534, 0.3866, 0.6058", \
+            "0.2296, 0.2409, 0.2697, 0.3319, 0.4656, 0.685", \
+            "0.2903, 0.3025, 0.3325, 0.3961, 0.5315, 0.7528" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01818, 0.0265, 0.05501, 0.1331, 0.3148, 0.6199", \
-            "0.02317, 0.031, 0.05801, 0.1344, 0.3153, 0.6197", \
-            "0.04191, 0.05076, 0.07345, 0.1417, 0.3186, 0.6213", \
-            "0.09817, 0.1123, 0.1463, 0.2028, 0.349, 0.6339", \
-            "0.1582, 0.176, 0.2244, 0.2995, 0.4309, 0.6873" \
+            "0.02024, 0.02845, 0.0563, 0.1339, 0.3151, 0.6198", \
+            "0.02808, 0.03633, 0.06201, 0.1367, 0.3168, 0.6206", \
+            "0.04731, 0.05767, 0.08344, 0.1495, 0.3225, 0.6237", \
+            "0.06577, 0.07763, 0.1076, 0.1702, 0.3372, 0.6339" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0081, 0.008236, 0.008553, 0.008829, 0.0089, 0.008852", \
-            "0.007979, 0.008025, 0.008267, 0.008565, 0.008878, 0.008931", \
-            "0.009522, 0.009362, 0.009351, 0.009532, 0.009694, 0.009782", \
-            "0.02156, 0.02081, 0.02012, 0.01984, 0.01986, 0.01993", \
-            "0.03978, 0.03857, 0.03704, 0.03615, 0.03578, 0.03569" \
+            "0.008097, 0.008234, 0.008549, 0.008822, 0.008905, 0.008842", \
+            "0.007939, 0.008005, 0.008267, 0.008541, 0.008961, 0.009015", \
+            "0.008735, 0.008653, 0.008731, 0.00896, 0.009088, 0.00916", \
+            "0.01539, 0.01492, 0.01457, 0.01451, 0.01462, 0.01471", \
+            "0.02535, 0.02453, 0.02377, 0.0234, 0.02334, 0.02337" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0144, 0.01461, 0.01493, 0.0152, 0.01527, 0.01523", \
-            "0.01434, 0.0144, 0.0147, 0.01503, 0.01521, 0.01528", \
-            "0.01601, 0.01583, 0.01585, 0.01611, 0.01635, 0.01647", \
-            "0.02836, 0.02755, 0.02677, 0.02666, 0.02676, 0.02689", \
-            "0.04713, 0.04589, 0.04412, 0.04338, 0.04313, 0.0432" \
+            "0.0144, 0.01461, 0.01493, 0.01519, 0.01527, 0.0153", \
+            "0.0143, 0.01438, 0.0147, 0.01503, 0.0152, 0.01528", \
+            "0.01529, 0.0152, 0.01531, 0.01559, 0.01576, 0.01586", \
+            "0.02228, 0.02176, 0.02139, 0.0214, 0.02162, 0.02174", \
+            "0.03239, 0.03152, 0.03065, 0.03046, 0.03048, 0.0306" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005739, 0.005878, 0.006202, 0.00644, 0.006557, 0.00643", \
-            "0.005574, 0.005617, 0.005854, 0.006135, 0.006513, 0.006568", \
-            "0.007291, 0.007112, 0.007086, 0.007259, 0.007473, 0.007561", \
-            "0.02082, 0.02001, 0.01921, 0.01888, 0.01888, 0.01895", \
-            "0.04119, 0.03994, 0.0382, 0.03713, 0.03668, 0.03656" \
+            "0.005732, 0.005875, 0.006197, 0.006431, 0.006566, 0.006417", \
+            "0.005525, 0.005593, 0.00586, 0.006093, 0.006603, 0.006657", \
+            "0.006316, 0.006236, 0.00631, 0.00654, 0.006698, 0.006769", \
+            "0.01298, 0.01251, 0.01216, 0.0121, 0.01221, 0.0123", \
+            "0.02295, 0.02213, 0.02136, 0.02101, 0.02093, 0.02096" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01677, 0.01699, 0.0173, 0.0176, 0.01769, 0.01756", \
-            "0.01665, 0.01671, 0.01702, 0.01735, 0.01762, 0.0177", \
-            "0.01845, 0.01825, 0.01825, 0.01852, 0.01878, 0.01892", \
-            "0.0323, 0.03144, 0.03054, 0.03038, 0.03048, 0.03063", \
-            "0.05334, 0.05207, 0.05008, 0.04913, 0.04879, 0.04885" \
+            "0.01676, 0.01699, 0.0173, 0.01759, 0.01768, 0.01759", \
+            "0.01661, 0.0167, 0.01702, 0.01735, 0.01764, 0.01773", \
+            "0.01759, 0.01744, 0.0176, 0.0179, 0.01808, 0.01819", \
+            "0.02458, 0.02406, 0.02369, 0.0237, 0.02393, 0.02406", \
+            "0.0347, 0.03382, 0.03295, 0.03265, 0.03279, 0.03292" \
           );
         }
       }
@@ -396,11 +396,11 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004644, 0.004851, 0.005242, 0.005573, 0.005414, 0.005283", \
-            "0.004938, 0.00491, 0.00511, 0.005472, 0.005665, 0.005717", \
-            "0.01322, 0.01277, 0.01254, 0.01262, 0.01283, 0.01292", \
-            "0.05691, 0.05543, 0.05335, 0.05225, 0.05184, 0.05172", \
-            "0.1169, 0.115, 0.1111, 0.1081, 0.1064, 0.1056" \
+            "0.004644, 0.004851, 0.005242, 0.005573, 0.005416, 0.005282", \
+            "0.004456, 0.004524, 0.004807, 0.005157, 0.00545, 0.005493", \
+            "0.007488, 0.00735, 0.007417, 0.007641, 0.00793, 0.008005", \
+            "0.02347, 0.0228, 0.02236, 0.02227, 0.02238, 0.02247", \
+            "0.0461, 0.045, 0.04397, 0.04352, 0.04345, 0.04346" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01942, 0.01963, 0.02004, 0.02021, 0.02013, 0.0195", \
-            "0.0198, 0.01979, 0.02004, 0.02037, 0.02055, 0.02059", \
-            "0.02776, 0.02729, 0.02708, 0.02726, 0.02745, 0.02755", \
-            "0.071, 0.06959, 0.06745, 0.06653, 0.06627, 0.06627", \
-            "0.1307, 0.1289, 0.1251, 0.1223, 0.1207, 0.1203" \
+            "0.0195, 0.01958, 0.01989, 0.02028, 0.02065, 0.0207", \
+            "0.02283, 0.02267, 0.02277, 0.02304, 0.02345, 0.02353", \
+            "0.03922, 0.03851, 0.03797, 0.03805, 0.03825, 0.03836", \
+            "0.06207, 0.06095, 0.05967, 0.05944, 0.05943, 0.05957" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02077, 0.02089, 0.02113, 0.02134, 0.02147, 0.02155", \
-            "0.02086, 0.02098, 0.02126, 0.02156, 0.02176, 0.02183", \
-            "0.02334, 0.02343, 0.02369, 0.02393, 0.02379, 0.02387", \
-            "0.03327, 0.03328, 0.03343, 0.03366, 0.03372, 0.0338", \
-            "0.04499, 0.04491, 0.04509, 0.04531, 0.04508, 0.04513" \
+            "0.02077, 0.02088, 0.02114, 0.02134, 0.02147, 0.02155", \
+            "0.02085, 0.02097, 0.02125, 0.02149, 0.02163, 0.02169", \
+            "0.02242, 0.02254, 0.02284, 0.0231, 0.02302, 0.02305", \
+            "0.03038, 0.03042, 0.03061, 0.03082, 0.0308, 0.03087", \
+            "0.04177, 0.04172, 0.04172, 0.04188, 0.04238, 0.04244" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01239, 0.01258, 0.01288, 0.0132, 0.01336, 0.01359", \
-            "0.01196, 0.01211, 0.01246, 0.0128, 0.01314, 0.0132", \
-            "0.01373, 0.01384, 0.01416, 0.01444, 0.01482, 0.01487", \
-            "0.02305, 0.02305, 0.02323, 0.02347, 0.02372, 0.02379", \
-            "0.03512, 0.03506, 0.03518, 0.03536, 0.0355, 0.03557" \
+            "0.01197, 0.01212, 0.01248, 0.01282, 0.01306, 0.01313", \
+            "0.01316, 0.01328, 0.01361, 0.01385, 0.01402, 0.01409", \
+            "0.02138, 0.0214, 0.0216, 0.02188, 0.02196, 0.02205", \
+            "0.03372, 0.03364, 0.03382, 0.03408, 0.03428, 0.03433" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01271, 0.01287, 0.01319, 0.01346, 0.01344, 0.01342", \
-            "0.0129, 0.01294, 0.01318, 0.01351, 0.01371, 0.01377", \
-            "0.01828, 0.0181, 0.01812, 0.01828, 0.01831, 0.0184", \
-            "0.04509, 0.04436, 0.04339, 0.04296, 0.04278, 0.04276", \
-            "0.08095, 0.07995, 0.07811, 0.07669, 0.07575, 0.07539" \
+            "0.0127, 0.01287, 0.01319, 0.01346, 0.01344, 0.01342", \
+            "0.01265, 0.01275, 0.01303, 0.01332, 0.01354, 0.01359", \
+            "0.01495, 0.01494, 0.01513, 0.01537, 0.01548, 0.01553", \
+            "0.02692, 0.02661, 0.02648, 0.02655, 0.02659, 0.02667", \
+            "0.04393, 0.04336, 0.04284, 0.0427, 0.04291, 0.04295" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01591, 0.01611, 0.01646, 0.01671, 0.01674, 0.01655", \
-            "0.01588, 0.01595, 0.01625, 0.01659, 0.01685, 0.0169", \
-            "0.02074, 0.02057, 0.02062, 0.02085, 0.02113, 0.02121", \
-            "0.04703, 0.04632, 0.04534, 0.045, 0.045, 0.04503", \
-            "0.08289, 0.08196, 0.08016, 0.07881, 0.07812, 0.07791" \
+            "0.01573, 0.01585, 0.01619, 0.01655, 0.01686, 0.01691", \
+            "0.01799, 0.01798, 0.01819, 0.01845, 0.01874, 0.01881", \
+            "0.0303, 0.02995, 0.02979, 0.02997, 0.03011, 0.03021", \
+            "0.0479, 0.0473, 0.04674, 0.04676, 0.04685, 0.04695" \
           );
         }
       }

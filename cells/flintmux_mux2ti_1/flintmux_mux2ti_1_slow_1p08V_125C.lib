@@ -99,10 +99,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1556, 0.1803, 0.2517, 0.4268, 0.8181, 1.465", \
-            "0.2008, 0.2259, 0.2975, 0.4724, 0.8615, 1.509", \
-            "0.3102, 0.3378, 0.4115, 0.5863, 0.9756, 1.623", \
-            "0.5473, 0.5884, 0.6795, 0.8595, 1.249, 1.896", \
-            "0.7717, 0.8262, 0.9434, 1.139, 1.53, 2.177" \
+            "0.1933, 0.2183, 0.2899, 0.4654, 0.8544, 1.502", \
+            "0.2778, 0.3044, 0.3774, 0.5529, 0.9422, 1.59", \
+            "0.4758, 0.5106, 0.592, 0.769, 1.158, 1.806", \
+            "0.6347, 0.6785, 0.7731, 0.9538, 1.343, 1.99" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03964, 0.06208, 0.1491, 0.3934, 0.9489, 1.875", \
-            "0.04084, 0.06313, 0.1498, 0.3939, 0.9491, 1.875", \
-            "0.04855, 0.06996, 0.1533, 0.3949, 0.9493, 1.875", \
-            "0.0857, 0.1081, 0.1802, 0.4046, 0.9527, 1.877", \
-            "0.1247, 0.153, 0.226, 0.4286, 0.9607, 1.881" \
+            "0.04035, 0.06276, 0.1496, 0.3938, 0.949, 1.875", \
+            "0.04563, 0.06718, 0.152, 0.3946, 0.9493, 1.875", \
+            "0.06949, 0.09007, 0.1657, 0.3991, 0.9514, 1.877", \
+            "0.09494, 0.1179, 0.187, 0.4073, 0.9544, 1.879" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.176, 0.2031, 0.2709, 0.4232, 0.7569, 1.307", \
-            "0.2165, 0.2428, 0.3117, 0.4646, 0.7967, 1.348", \
-            "0.314, 0.3424, 0.4143, 0.5691, 0.9024, 1.454", \
-            "0.528, 0.5678, 0.6565, 0.8197, 1.153, 1.704", \
-            "0.7118, 0.7637, 0.8764, 1.059, 1.398, 1.949" \
+            "0.2109, 0.2371, 0.3057, 0.4588, 0.7907, 1.341", \
+            "0.289, 0.3165, 0.3867, 0.5403, 0.8724, 1.423", \
+            "0.4654, 0.5001, 0.5799, 0.7378, 1.071, 1.622", \
+            "0.5968, 0.6395, 0.732, 0.8966, 1.23, 1.781" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04305, 0.06276, 0.1316, 0.322, 0.763, 1.501", \
-            "0.04376, 0.06352, 0.1321, 0.3223, 0.763, 1.501", \
-            "0.05039, 0.06983, 0.1369, 0.3244, 0.7637, 1.501", \
-            "0.08567, 0.1064, 0.168, 0.3409, 0.77, 1.505", \
-            "0.1245, 0.1502, 0.2144, 0.3735, 0.784, 1.511" \
+            "0.04334, 0.06315, 0.1319, 0.3221, 0.7629, 1.501", \
+            "0.04786, 0.06733, 0.1349, 0.3237, 0.7635, 1.501", \
+            "0.07089, 0.0901, 0.1524, 0.3319, 0.7671, 1.504", \
+            "0.0962, 0.1172, 0.1762, 0.3451, 0.7718, 1.507" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1524, 0.1769, 0.2481, 0.423, 0.814, 1.461", \
-            "0.1996, 0.2246, 0.296, 0.471, 0.86, 1.507", \
-            "0.3144, 0.3424, 0.4168, 0.5915, 0.9808, 1.628", \
-            "0.5676, 0.6112, 0.707, 0.8891, 1.279, 1.926", \
-            "0.8125, 0.8709, 0.9976, 1.202, 1.595, 2.242" \
+            "0.1914, 0.2162, 0.2876, 0.463, 0.852, 1.499", \
+            "0.2774, 0.3038, 0.3766, 0.5522, 0.9415, 1.589", \
+            "0.4762, 0.511, 0.5924, 0.7694, 1.159, 1.806", \
+            "0.6353, 0.6792, 0.7738, 0.9544, 1.344, 1.991" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03903, 0.06151, 0.1488, 0.3934, 0.9489, 1.875", \
-            "0.04056, 0.0629, 0.1496, 0.3939, 0.9491, 1.875", \
-            "0.04959, 0.07095, 0.1541, 0.3952, 0.9494, 1.876", \
-            "0.09143, 0.1151, 0.187, 0.4073, 0.9537, 1.878", \
-            "0.1348, 0.1657, 0.2424, 0.4402, 0.9644, 1.882" \
+            "0.03986, 0.06227, 0.1493, 0.3938, 0.949, 1.875", \
+            "0.04532, 0.06694, 0.1518, 0.3946, 0.9493, 1.875", \
+            "0.06962, 0.09013, 0.1655, 0.3992, 0.9516, 1.877", \
+            "0.09516, 0.118, 0.1869, 0.4073, 0.9546, 1.879" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1814, 0.2087, 0.2766, 0.429, 0.7627, 1.314", \
-            "0.2206, 0.2471, 0.3162, 0.4691, 0.8012, 1.352", \
-            "0.3194, 0.3483, 0.4207, 0.5763, 0.9098, 1.461", \
-            "0.5477, 0.5895, 0.6819, 0.8477, 1.182, 1.733", \
-            "0.7507, 0.806, 0.9267, 1.118, 1.461, 2.013" \
+            "0.2149, 0.2412, 0.31, 0.4632, 0.795, 1.346", \
+            "0.2918, 0.3193, 0.3897, 0.5434, 0.8755, 1.427", \
+            "0.4671, 0.5018, 0.5817, 0.7399, 1.073, 1.624", \
+            "0.5982, 0.6409, 0.7333, 0.8981, 1.232, 1.783" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04326, 0.06301, 0.1318, 0.3221, 0.7631, 1.501", \
-            "0.04406, 0.06386, 0.1326, 0.3224, 0.7631, 1.501", \
-            "0.05137, 0.0709, 0.1379, 0.325, 0.7639, 1.502", \
-            "0.09061, 0.1123, 0.1742, 0.3452, 0.7719, 1.506", \
-            "0.1341, 0.162, 0.2295, 0.3872, 0.7907, 1.514" \
+            "0.04363, 0.06342, 0.1323, 0.3224, 0.7631, 1.501", \
+            "0.048, 0.06759, 0.1351, 0.3238, 0.7635, 1.501", \
+            "0.07085, 0.09015, 0.1527, 0.3323, 0.7675, 1.504", \
+            "0.09614, 0.1171, 0.1763, 0.3454, 0.7722, 1.507" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1215, 0.1463, 0.2176, 0.3921, 0.7811, 1.428", \
-            "0.1729, 0.1989, 0.271, 0.4459, 0.8348, 1.482", \
-            "0.2949, 0.3295, 0.4079, 0.5831, 0.9722, 1.619", \
-            "0.62, 0.6843, 0.8179, 1.011, 1.399, 2.046", \
-            "0.9245, 1.009, 1.201, 1.463, 1.861, 2.505" \
+            "0.1624, 0.1878, 0.2597, 0.4345, 0.8235, 1.471", \
+            "0.2373, 0.2659, 0.34, 0.516, 0.9052, 1.552", \
+            "0.3919, 0.4331, 0.5211, 0.698, 1.087, 1.735", \
+            "0.5098, 0.5609, 0.6686, 0.8518, 1.24, 1.887" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03832, 0.06099, 0.1487, 0.3933, 0.9489, 1.875", \
-            "0.04379, 0.06498, 0.1505, 0.3939, 0.949, 1.875", \
-            "0.06991, 0.08782, 0.1609, 0.397, 0.9497, 1.875", \
-            "0.1528, 0.1859, 0.2483, 0.4275, 0.9566, 1.879", \
-            "0.2353, 0.2809, 0.376, 0.5234, 0.9827, 1.886" \
+            "0.04152, 0.06342, 0.1499, 0.3939, 0.949, 1.875", \
+            "0.05262, 0.07256, 0.1542, 0.3952, 0.9494, 1.875", \
+            "0.08617, 0.1087, 0.1764, 0.4023, 0.953, 1.878", \
+            "0.1158, 0.1437, 0.2101, 0.4151, 0.9569, 1.881" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1404, 0.1666, 0.2339, 0.3847, 0.7162, 1.266", \
-            "0.1834, 0.2098, 0.2782, 0.4298, 0.7606, 1.311", \
-            "0.302, 0.3342, 0.4088, 0.5633, 0.8947, 1.444", \
-            "0.6206, 0.6783, 0.7968, 0.9714, 1.305, 1.855", \
-            "0.8675, 0.9449, 1.116, 1.348, 1.696, 2.245" \
+            "0.1761, 0.2021, 0.27, 0.4218, 0.7526, 1.303", \
+            "0.2517, 0.28, 0.3507, 0.5041, 0.8353, 1.385", \
+            "0.3992, 0.4376, 0.5207, 0.678, 1.011, 1.562", \
+            "0.5031, 0.5501, 0.6494, 0.8146, 1.147, 1.697" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04133, 0.06114, 0.1303, 0.321, 0.762, 1.5", \
-            "0.04449, 0.06385, 0.1322, 0.3219, 0.7623, 1.5", \
-            "0.06611, 0.08284, 0.1442, 0.3276, 0.7637, 1.501", \
-            "0.1465, 0.1725, 0.2232, 0.3639, 0.7765, 1.507", \
-            "0.2294, 0.2671, 0.3394, 0.4543, 0.8089, 1.518" \
+            "0.04307, 0.06265, 0.1315, 0.3216, 0.7623, 1.5", \
+            "0.05239, 0.07086, 0.137, 0.3244, 0.763, 1.5", \
+            "0.08486, 0.1042, 0.161, 0.3354, 0.7694, 1.505", \
+            "0.1136, 0.1371, 0.1929, 0.3513, 0.7746, 1.509" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.189, 0.215, 0.286, 0.4606, 0.8518, 1.499", \
-            "0.2364, 0.2612, 0.3325, 0.508, 0.897, 1.544", \
-            "0.3414, 0.3661, 0.4375, 0.6127, 1.002, 1.649", \
-            "0.5507, 0.5758, 0.6472, 0.8221, 1.211, 1.858", \
-            "0.6895, 0.7155, 0.7875, 0.9619, 1.351, 1.998" \
+            "0.2326, 0.2574, 0.3287, 0.5042, 0.8931, 1.541", \
+            "0.3113, 0.336, 0.4073, 0.5825, 0.9716, 1.619", \
+            "0.4622, 0.4874, 0.559, 0.7341, 1.123, 1.77", \
+            "0.57, 0.5965, 0.6691, 0.8445, 1.233, 1.88" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03964, 0.06211, 0.1492, 0.3933, 0.9489, 1.875", \
-            "0.03995, 0.06234, 0.1494, 0.3937, 0.9489, 1.875", \
-            "0.0399, 0.06247, 0.1496, 0.3937, 0.949, 1.875", \
-            "0.04224, 0.06388, 0.1498, 0.393, 0.9486, 1.875", \
-            "0.04609, 0.06668, 0.151, 0.3935, 0.9483, 1.875" \
+            "0.03977, 0.06219, 0.1495, 0.3935, 0.9489, 1.875", \
+            "0.03973, 0.06214, 0.1491, 0.3938, 0.9489, 1.875", \
+            "0.04206, 0.06391, 0.1498, 0.3933, 0.9483, 1.875", \
+            "0.04684, 0.06757, 0.1517, 0.3941, 0.9483, 1.875" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2163, 0.2424, 0.3104, 0.4625, 0.7957, 1.346", \
-            "0.2589, 0.2851, 0.3535, 0.5065, 0.8378, 1.388", \
-            "0.3505, 0.3765, 0.4446, 0.596, 0.9274, 1.478", \
-            "0.5737, 0.5997, 0.6678, 0.8195, 1.15, 1.701", \
-            "0.7754, 0.8023, 0.8713, 1.023, 1.354, 1.904" \
+            "0.2557, 0.2818, 0.3501, 0.5026, 0.8338, 1.384", \
+            "0.329, 0.3549, 0.4229, 0.5751, 0.9064, 1.457", \
+            "0.489, 0.5151, 0.5834, 0.7354, 1.066, 1.616", \
+            "0.6193, 0.6463, 0.7157, 0.8686, 1.2, 1.75" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04324, 0.063, 0.1318, 0.3221, 0.763, 1.501", \
-            "0.04349, 0.06332, 0.1321, 0.3224, 0.7631, 1.501", \
-            "0.04302, 0.06285, 0.1321, 0.3228, 0.7633, 1.501", \
-            "0.04464, 0.06409, 0.1323, 0.322, 0.7624, 1.501", \
-            "0.04849, 0.06715, 0.1339, 0.3225, 0.7621, 1.5" \
+            "0.04332, 0.06319, 0.1323, 0.3222, 0.7631, 1.501", \
+            "0.04294, 0.06279, 0.1318, 0.3222, 0.7631, 1.501", \
+            "0.04433, 0.06391, 0.1324, 0.3217, 0.7619, 1.5", \
+            "0.04816, 0.06721, 0.1345, 0.3233, 0.7626, 1.5" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.189, 0.215, 0.286, 0.4606, 0.8518, 1.499", \
-            "0.2364, 0.2612, 0.3325, 0.508, 0.897, 1.544", \
-            "0.3414, 0.3661, 0.4375, 0.6127, 1.002, 1.649", \
-            "0.62, 0.6843, 0.8179, 1.011, 1.399, 2.046", \
-            "0.9245, 1.009, 1.201, 1.463, 1.861, 2.505" \
+            "0.2326, 0.2574, 0.3287, 0.5042, 0.8931, 1.541", \
+            "0.3113, 0.336, 0.4073, 0.5825, 0.9716, 1.619", \
+            "0.4622, 0.4874, 0.559, 0.7341, 1.123, 1.77", \
+            "0.57, 0.5965, 0.6691, 0.8518, 1.24, 1.887" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03964, 0.06211, 0.1492, 0.3933, 0.9489, 1.875", \
-            "0.04379, 0.06498, 0.1505, 0.3939, 0.949, 1.875", \
-            "0.06991, 0.08782, 0.1609, 0.397, 0.9497, 1.875", \
-            "0.1528, 0.1859, 0.2483, 0.4275, 0.9566, 1.879", \
-            "0.2353, 0.2809, 0.376, 0.5234, 0.9827, 1.886" \
+            "0.04152, 0.06342, 0.1499, 0.3939, 0.949, 1.875", \
+            "0.05262, 0.07256, 0.1542, 0.3952, 0.9494, 1.875", \
+            "0.08617, 0.1087, 0.1764, 0.4023, 0.953, 1.878", \
+            "0.1158, 0.1437, 0.2101, 0.4151, 0.9569, 1.881" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2163, 0.2424, 0.3104, 0.4625, 0.7957, 1.346", \
-            "0.2589, 0.2851, 0.3535, 0.5065, 0.8378, 1.388", \
-            "0.3505, 0.3765, 0.4446, 0.596, 0.9274, 1.478", \
-            "0.6206, 0.6783, 0.7968, 0.9714, 1.305, 1.855", \
-            "0.8675, 0.9449, 1.116, 1.348, 1.696, 2.245" \
+            "0.2557, 0.2818, 0.3501, 0.5026, 0.8338, 1.384", \
+            "0.329, 0.3549, 0.4229, 0.5751, 0.9064, 1.457", \
+            "0.489, 0.5151, 0.5834, 0.7354, 1.066, 1.616", \
+            "0.6193, 0.6463, 0.7157, 0.8686, 1.2, 1.75" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04324, 0.063, 0.1318, 0.3221, 0.763, 1.501", \
-            "0.04449, 0.06385, 0.1322, 0.3224, 0.7631, 1.501", \
-            "0.06611, 0.08284, 0.1442, 0.3276, 0.7637, 1.501", \
-            "0.1465, 0.1725, 0.2232, 0.3639, 0.7765, 1.507", \
-            "0.2294, 0.2671, 0.3394, 0.4543, 0.8089, 1.518" \
+            "0.04332, 0.06319, 0.1323, 0.3222, 0.7631, 1.501", \
+            "0.05239, 0.07086, 0.137, 0.3244, 0.7631, 1.501", \
+            "0.08486, 0.1042, 0.161, 0.3354, 0.7694, 1.505", \
+            "0.1136, 0.1371, 0.1929, 0.3513, 0.7746, 1.509" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.005325, 0.005471, 0.005708, 0.005848, 0.005871, 0.005895", \
-            "0.005186, 0.005296, 0.005513, 0.005721, 0.005784, 0.00581", \
-            "0.005117, 0.005174, 0.005337, 0.005521, 0.00562, 0.005663", \
-            "0.005856, 0.005814, 0.005847, 0.005965, 0.006091, 0.006168", \
-            "0.007685, 0.007527, 0.007444, 0.007493, 0.007595, 0.007682" \
+            "0.005185, 0.005297, 0.005513, 0.005736, 0.005796, 0.005821", \
+            "0.005098, 0.005175, 0.00535, 0.005548, 0.00564, 0.005679", \
+            "0.005475, 0.00547, 0.005549, 0.005686, 0.00581, 0.00588", \
+            "0.006479, 0.006406, 0.006402, 0.006492, 0.006604, 0.006685" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009101, 0.009312, 0.009495, 0.009711, 0.009586, 0.00969", \
-            "0.008992, 0.009124, 0.009385, 0.009585, 0.00967, 0.009737", \
-            "0.008989, 0.009035, 0.009249, 0.009456, 0.009581, 0.009649", \
-            "0.009744, 0.009696, 0.009732, 0.009876, 0.01003, 0.01012", \
-            "0.01161, 0.01143, 0.01132, 0.01138, 0.01154, 0.01164" \
+            "0.0091, 0.00931, 0.009495, 0.009711, 0.009586, 0.00969", \
+            "0.008992, 0.009127, 0.009384, 0.009603, 0.009686, 0.009757", \
+            "0.008952, 0.009045, 0.009267, 0.009469, 0.009585, 0.009651", \
+            "0.0094, 0.009368, 0.009482, 0.009643, 0.009788, 0.009868", \
+            "0.01045, 0.01036, 0.01034, 0.01045, 0.0106, 0.01068" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.003937, 0.00409, 0.004335, 0.004448, 0.00451, 0.004531", \
-            "0.003776, 0.003887, 0.004109, 0.004312, 0.004373, 0.004396", \
-            "0.003681, 0.003736, 0.003899, 0.004084, 0.004183, 0.004226", \
-            "0.004518, 0.004464, 0.004486, 0.0046, 0.004727, 0.004805", \
-            "0.006626, 0.00644, 0.006332, 0.006375, 0.006479, 0.006569" \
+            "0.003773, 0.003887, 0.004103, 0.004315, 0.004372, 0.004393", \
+            "0.00366, 0.003738, 0.003913, 0.004111, 0.004202, 0.004241", \
+            "0.004029, 0.004023, 0.004102, 0.004239, 0.004363, 0.004432", \
+            "0.005035, 0.004961, 0.004957, 0.005046, 0.005159, 0.005241" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01052, 0.01075, 0.01093, 0.01112, 0.01112, 0.01127", \
-            "0.01038, 0.01051, 0.01078, 0.011, 0.0111, 0.01116", \
-            "0.01037, 0.0104, 0.01062, 0.01084, 0.01098, 0.01106", \
-            "0.01121, 0.01116, 0.01118, 0.01132, 0.01149, 0.01159", \
-            "0.01337, 0.01317, 0.01302, 0.01307, 0.01324, 0.01336" \
+            "0.01052, 0.01076, 0.01093, 0.01112, 0.01112, 0.01126", \
+            "0.01037, 0.01051, 0.01078, 0.011, 0.01111, 0.01117", \
+            "0.01032, 0.01041, 0.01064, 0.01085, 0.01098, 0.01106", \
+            "0.01078, 0.01074, 0.01086, 0.01102, 0.01118, 0.01126", \
+            "0.01183, 0.01174, 0.01172, 0.01183, 0.01198, 0.01208" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.003746, 0.003964, 0.004242, 0.004352, 0.004278, 0.004288", \
-            "0.003115, 0.003239, 0.003479, 0.003722, 0.003784, 0.003807", \
-            "0.003251, 0.00328, 0.003426, 0.003613, 0.003725, 0.003773", \
-            "0.008021, 0.007825, 0.007764, 0.007856, 0.007987, 0.008076", \
-            "0.01647, 0.01597, 0.01558, 0.01553, 0.01561, 0.0157" \
+            "0.003104, 0.003237, 0.003479, 0.003701, 0.003758, 0.003779", \
+            "0.003061, 0.003133, 0.003315, 0.003539, 0.003634, 0.003673", \
+            "0.00477, 0.004752, 0.004823, 0.004965, 0.005087, 0.005158", \
+            "0.007675, 0.007558, 0.007547, 0.007644, 0.007751, 0.007831" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01276, 0.01297, 0.01324, 0.01328, 0.01327, 0.01325", \
-            "0.01224, 0.01238, 0.01262, 0.01278, 0.01283, 0.01285", \
-            "0.01234, 0.01238, 0.01255, 0.01273, 0.01283, 0.01287", \
-            "0.01687, 0.01667, 0.01661, 0.01672, 0.01686, 0.01694", \
-            "0.02533, 0.02485, 0.02446, 0.02441, 0.02452, 0.02461" \
+            "0.01276, 0.01298, 0.01324, 0.01328, 0.01324, 0.01325", \
+            "0.01223, 0.01237, 0.01261, 0.01273, 0.01278, 0.01279", \
+            "0.01223, 0.01232, 0.01252, 0.01269, 0.01277, 0.01283", \
+            "0.01392, 0.01388, 0.01398, 0.01414, 0.01426, 0.01433", \
+            "0.0168, 0.01667, 0.01664, 0.01675, 0.01689, 0.01697" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0134, 0.01353, 0.01366, 0.01373, 0.01392, 0.01392", \
-            "0.0132, 0.01331, 0.01349, 0.01355, 0.01361, 0.01365", \
-            "0.01321, 0.01331, 0.0135, 0.01361, 0.01367, 0.01373", \
-            "0.01437, 0.01445, 0.01461, 0.01475, 0.01481, 0.01485", \
-            "0.01625, 0.01631, 0.01645, 0.01661, 0.01669, 0.01671" \
+            "0.0134, 0.01353, 0.01368, 0.01373, 0.01392, 0.01392", \
+            "0.01319, 0.0133, 0.01347, 0.01359, 0.01365, 0.01368", \
+            "0.01323, 0.01334, 0.01352, 0.01359, 0.01364, 0.01377", \
+            "0.01394, 0.01404, 0.0142, 0.01437, 0.01442, 0.01445", \
+            "0.01525, 0.01533, 0.01548, 0.01562, 0.01571, 0.01575" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.008302, 0.00851, 0.008728, 0.00888, 0.009006, 0.009052", \
-            "0.007852, 0.007994, 0.008245, 0.008413, 0.00849, 0.008533", \
-            "0.007617, 0.007747, 0.007981, 0.008166, 0.008242, 0.008283", \
-            "0.008534, 0.008611, 0.00881, 0.008987, 0.009083, 0.009131", \
-            "0.01033, 0.01039, 0.01054, 0.01072, 0.01084, 0.01089" \
+            "0.007848, 0.00799, 0.008234, 0.008399, 0.008478, 0.008522", \
+            "0.007638, 0.007771, 0.008006, 0.008172, 0.008249, 0.00829", \
+            "0.008284, 0.008388, 0.008587, 0.008757, 0.008848, 0.008893", \
+            "0.009703, 0.009779, 0.009952, 0.01011, 0.01021, 0.01027" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (flintmux_mux2ti_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.008575, 0.008747, 0.008949, 0.009041, 0.009099, 0.009103", \
-            "0.008159, 0.008276, 0.008485, 0.008635, 0.008697, 0.008728", \
-            "0.008231, 0.008297, 0.008461, 0.008613, 0.008696, 0.008751", \
-            "0.01119, 0.01114, 0.01119, 0.0113, 0.0114, 0.01146", \
-            "0.01636, 0.01614, 0.01601, 0.01607, 0.01615, 0.0162" \
+            "0.008575, 0.008747, 0.008959, 0.009041, 0.009099, 0.009103", \
+            "0.008148, 0.00827, 0.008477, 0.008648, 0.008703, 0.008731", \
+            "0.008144, 0.008234, 0.008416, 0.008563, 0.008638, 0.008722", \
+            "0.009357, 0.009395, 0.009511, 0.009666, 0.009752, 0.009805", \
+            "0.01146, 0.01144, 0.01151, 0.01163, 0.01173, 0.01179" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01053, 0.01074, 0.01098, 0.01108, 0.01114, 0.01115", \
-            "0.01005, 0.01019, 0.01043, 0.0106, 0.01066, 0.01069", \
-            "0.009981, 0.01006, 0.01027, 0.01045, 0.01053, 0.01058", \
-            "0.0127, 0.01264, 0.01271, 0.01285, 0.01297, 0.01304", \
-            "0.01783, 0.01762, 0.0175, 0.01757, 0.01768, 0.01775" \
+            "0.01053, 0.01074, 0.01098, 0.01108, 0.01112, 0.01115", \
+            "0.01004, 0.01018, 0.01042, 0.01056, 0.01063, 0.01066", \
+            "0.009936, 0.01004, 0.01026, 0.01043, 0.01051, 0.01056", \
+            "0.0111, 0.01113, 0.01128, 0.01145, 0.01155, 0.01161", \
+            "0.01325, 0.01322, 0.01329, 0.01343, 0.01355, 0.01362" \
           );
         }
       }

@@ -98,11 +98,11 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.09919, 0.1151, 0.1608, 0.2725, 0.5216, 0.9356", \
-            "0.1394, 0.1557, 0.2018, 0.3135, 0.5624, 0.9754", \
-            "0.217, 0.2363, 0.2854, 0.3984, 0.6479, 1.061", \
-            "0.3946, 0.4249, 0.4922, 0.612, 0.8611, 1.274", \
-            "0.5602, 0.599, 0.6874, 0.8277, 1.084, 1.498" \
+            "0.09916, 0.1151, 0.1608, 0.2725, 0.5216, 0.9356", \
+            "0.1306, 0.1468, 0.1928, 0.3049, 0.5533, 0.9664", \
+            "0.1937, 0.2117, 0.2593, 0.3716, 0.6203, 1.033", \
+            "0.3259, 0.3509, 0.407, 0.521, 0.7695, 1.183", \
+            "0.4314, 0.4622, 0.5295, 0.6483, 0.8973, 1.311" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,21 +110,21 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02512, 0.03965, 0.09594, 0.2539, 0.6133, 1.213", \
-            "0.02677, 0.04114, 0.09668, 0.2543, 0.6134, 1.213", \
-            "0.03544, 0.0492, 0.1013, 0.2558, 0.614, 1.213", \
-            "0.06666, 0.08405, 0.1314, 0.2687, 0.6182, 1.215", \
-            "0.09685, 0.1188, 0.1739, 0.3003, 0.6325, 1.221" \
+            "0.02623, 0.04063, 0.09652, 0.2541, 0.6133, 1.213", \
+            "0.03186, 0.04568, 0.09927, 0.2551, 0.6139, 1.213", \
+            "0.05175, 0.06633, 0.1129, 0.2597, 0.6158, 1.214", \
+            "0.0699, 0.08713, 0.1324, 0.2686, 0.6192, 1.216" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1154, 0.1324, 0.1744, 0.2663, 0.4657, 0.795", \
-            "0.1509, 0.1677, 0.2105, 0.303, 0.5015, 0.8309", \
-            "0.2203, 0.2395, 0.2858, 0.3807, 0.5807, 0.9102", \
-            "0.3806, 0.4095, 0.4729, 0.5795, 0.7817, 1.111", \
-            "0.5152, 0.5519, 0.6348, 0.7639, 0.9801, 1.314" \
+            "0.1154, 0.1323, 0.1744, 0.2663, 0.4657, 0.795", \
+            "0.1445, 0.1611, 0.2037, 0.2959, 0.495, 0.8242", \
+            "0.2026, 0.2209, 0.2656, 0.3592, 0.5584, 0.8877", \
+            "0.3205, 0.3447, 0.3984, 0.4968, 0.6965, 1.026", \
+            "0.4073, 0.4367, 0.5007, 0.6065, 0.8084, 1.138" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02719, 0.03938, 0.08105, 0.1951, 0.4604, 0.9052", \
-            "0.0283, 0.04051, 0.08203, 0.1958, 0.4607, 0.9054", \
-            "0.03602, 0.04815, 0.08803, 0.1988, 0.4618, 0.9058", \
-            "0.06613, 0.08122, 0.1202, 0.2198, 0.4704, 0.9102", \
-            "0.09655, 0.1156, 0.1619, 0.2586, 0.4959, 0.9232" \
+            "0.02788, 0.04007, 0.08165, 0.1956, 0.4607, 0.9053", \
+            "0.03307, 0.04515, 0.08553, 0.1977, 0.4615, 0.9058", \
+            "0.05213, 0.065, 0.1022, 0.2065, 0.4651, 0.9082", \
+            "0.07006, 0.08501, 0.1224, 0.2199, 0.4713, 0.9112" \
           );
         }
       }
@@ -147,11 +147,11 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0971, 0.1129, 0.1585, 0.2701, 0.519, 0.933", \
-            "0.1392, 0.1556, 0.2017, 0.3133, 0.5626, 0.9756", \
-            "0.2219, 0.2418, 0.2915, 0.4044, 0.6543, 1.067", \
-            "0.413, 0.4452, 0.5168, 0.6401, 0.8897, 1.303", \
-            "0.5981, 0.6394, 0.7355, 0.8863, 1.147, 1.562" \
+            "0.09706, 0.1129, 0.1584, 0.2701, 0.519, 0.9329", \
+            "0.1296, 0.1457, 0.1916, 0.3038, 0.5521, 0.9651", \
+            "0.1936, 0.2115, 0.2591, 0.3714, 0.6202, 1.033", \
+            "0.3262, 0.3513, 0.4074, 0.5213, 0.7699, 1.183", \
+            "0.4316, 0.4625, 0.53, 0.6487, 0.8978, 1.311" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,32 +159,32 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02475, 0.03932, 0.09574, 0.2538, 0.6133, 1.213", \
-            "0.02678, 0.04112, 0.09678, 0.2542, 0.6134, 1.213", \
-            "0.0367, 0.0505, 0.1022, 0.2561, 0.6142, 1.213", \
-            "0.07131, 0.08993, 0.1386, 0.2731, 0.6194, 1.215", \
-            "0.1054, 0.129, 0.1888, 0.3151, 0.6397, 1.224" \
+            "0.02596, 0.04039, 0.09637, 0.254, 0.6133, 1.213", \
+            "0.03179, 0.04558, 0.09913, 0.2551, 0.614, 1.213", \
+            "0.05188, 0.06646, 0.113, 0.2598, 0.6159, 1.214", \
+            "0.07004, 0.08728, 0.1326, 0.2687, 0.6193, 1.216" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1187, 0.1356, 0.1778, 0.2698, 0.4691, 0.7985", \
-            "0.1533, 0.1702, 0.2133, 0.306, 0.5044, 0.8337", \
-            "0.2249, 0.2445, 0.2915, 0.3866, 0.5868, 0.9163", \
-            "0.3988, 0.4291, 0.4961, 0.6065, 0.8105, 1.141", \
-            "0.5511, 0.5902, 0.6799, 0.8189, 1.043, 1.379" \
+            "0.1186, 0.1356, 0.1778, 0.2697, 0.4691, 0.7985", \
+            "0.1467, 0.1634, 0.2061, 0.2982, 0.4974, 0.8266", \
+            "0.204, 0.2223, 0.2672, 0.3609, 0.5602, 0.8894", \
+            "0.3213, 0.3455, 0.3993, 0.4977, 0.6975, 1.027", \
+            "0.408, 0.4374, 0.5013, 0.6072, 0.8092, 1.139" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02728, 0.03948, 0.08118, 0.1952, 0.4604, 0.9053", \
-            "0.02851, 0.04075, 0.08229, 0.196, 0.4608, 0.9053", \
-            "0.03689, 0.04917, 0.08906, 0.1996, 0.4621, 0.906", \
-            "0.07044, 0.08638, 0.1268, 0.2253, 0.4736, 0.9114", \
-            "0.1051, 0.1256, 0.176, 0.2748, 0.5075, 0.9287" \
+            "0.02728, 0.03948, 0.08117, 0.1952, 0.4604, 0.9053", \
+            "0.02795, 0.04017, 0.08173, 0.1956, 0.4607, 0.9053", \
+            "0.03311, 0.0452, 0.08572, 0.1979, 0.4616, 0.9058", \
+            "0.05202, 0.06496, 0.1024, 0.2068, 0.4654, 0.9085", \
+            "0.06999, 0.08494, 0.1224, 0.2201, 0.4715, 0.9115" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.07858, 0.09453, 0.1402, 0.2516, 0.5, 0.9128", \
-            "0.1251, 0.1427, 0.1895, 0.3013, 0.5501, 0.963", \
-            "0.2238, 0.2503, 0.3057, 0.4181, 0.6667, 1.08", \
-            "0.4754, 0.5203, 0.6242, 0.7698, 1.019, 1.431", \
-            "0.6672, 0.7237, 0.8648, 1.078, 1.362, 1.778" \
+            "0.1115, 0.1282, 0.1746, 0.2867, 0.535, 0.948", \
+            "0.1655, 0.1856, 0.2344, 0.3467, 0.5954, 1.009", \
+            "0.2688, 0.2976, 0.3598, 0.4742, 0.7223, 1.135", \
+            "0.3467, 0.3812, 0.4585, 0.5818, 0.8306, 1.244" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02445, 0.03905, 0.09563, 0.2538, 0.6133, 1.213", \
-            "0.03119, 0.04421, 0.098, 0.2546, 0.6134, 1.213", \
-            "0.05518, 0.06887, 0.1109, 0.2581, 0.6147, 1.213", \
-            "0.1213, 0.1471, 0.2022, 0.3057, 0.6253, 1.217", \
-            "0.1887, 0.2209, 0.3038, 0.421, 0.6837, 1.234" \
+            "0.02791, 0.04174, 0.09703, 0.2542, 0.6134, 1.213", \
+            "0.03808, 0.05108, 0.1015, 0.2559, 0.6144, 1.213", \
+            "0.06237, 0.07952, 0.1232, 0.2627, 0.6167, 1.215", \
+            "0.08421, 0.1047, 0.1524, 0.2781, 0.6221, 1.218" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09165, 0.1081, 0.1498, 0.241, 0.4393, 0.7682", \
-            "0.1332, 0.1504, 0.1936, 0.2858, 0.4836, 0.8124", \
-            "0.2314, 0.2551, 0.3057, 0.4009, 0.5997, 0.9284", \
-            "0.4823, 0.5233, 0.6139, 0.7395, 0.9439, 1.274", \
-            "0.6008, 0.6536, 0.7804, 0.9625, 1.201, 1.538" \
+            "0.1228, 0.1396, 0.1821, 0.2739, 0.4724, 0.8012", \
+            "0.1777, 0.1969, 0.2424, 0.3361, 0.5351, 0.864", \
+            "0.2771, 0.3038, 0.3611, 0.4595, 0.6586, 0.9883", \
+            "0.3484, 0.3805, 0.451, 0.5597, 0.7612, 1.091" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02608, 0.03833, 0.08022, 0.1945, 0.46, 0.9048", \
-            "0.03061, 0.04229, 0.08293, 0.1958, 0.4601, 0.9049", \
-            "0.05201, 0.0632, 0.09696, 0.203, 0.463, 0.9058", \
-            "0.118, 0.1377, 0.1768, 0.2517, 0.4801, 0.9133", \
-            "0.1864, 0.2127, 0.2733, 0.3532, 0.5401, 0.9374" \
+            "0.0284, 0.04041, 0.08161, 0.1951, 0.4601, 0.905", \
+            "0.03786, 0.04921, 0.08786, 0.1989, 0.4619, 0.9055", \
+            "0.06219, 0.07616, 0.1106, 0.2097, 0.4665, 0.9098", \
+            "0.08419, 0.101, 0.1389, 0.2288, 0.4744, 0.9132" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1216, 0.1376, 0.183, 0.2946, 0.5438, 0.9584", \
-            "0.1625, 0.1785, 0.2242, 0.3359, 0.585, 0.9979", \
-            "0.2428, 0.2587, 0.3042, 0.4158, 0.664, 1.077", \
-            "0.3712, 0.3875, 0.4334, 0.5447, 0.7923, 1.205", \
-            "0.4475, 0.4646, 0.5109, 0.6225, 0.8703, 1.283" \
+            "0.1568, 0.1727, 0.2184, 0.3302, 0.5794, 0.9924", \
+            "0.212, 0.2279, 0.2735, 0.3853, 0.6341, 1.047", \
+            "0.3101, 0.3267, 0.3728, 0.4848, 0.7332, 1.146", \
+            "0.3782, 0.3961, 0.4433, 0.5559, 0.8048, 1.218" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02512, 0.03965, 0.09596, 0.2539, 0.6132, 1.213", \
-            "0.0253, 0.03991, 0.09622, 0.2541, 0.6135, 1.213", \
-            "0.02541, 0.03989, 0.09607, 0.254, 0.6135, 1.213", \
-            "0.0279, 0.04164, 0.0967, 0.2539, 0.613, 1.212", \
-            "0.03069, 0.04382, 0.09776, 0.2542, 0.613, 1.212" \
+            "0.02512, 0.03972, 0.09612, 0.2541, 0.6135, 1.213", \
+            "0.02528, 0.03977, 0.09594, 0.2539, 0.6134, 1.213", \
+            "0.02805, 0.04189, 0.09695, 0.254, 0.613, 1.212", \
+            "0.03262, 0.04565, 0.09901, 0.2553, 0.6137, 1.212" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1396, 0.1561, 0.1983, 0.2901, 0.4894, 0.8215", \
-            "0.1754, 0.1919, 0.2342, 0.3265, 0.5256, 0.8545", \
-            "0.2462, 0.2625, 0.3044, 0.3963, 0.5946, 0.9236", \
-            "0.4107, 0.4273, 0.4696, 0.5614, 0.7588, 1.087", \
-            "0.5517, 0.569, 0.6122, 0.7042, 0.902, 1.231" \
+            "0.1709, 0.1873, 0.2296, 0.3218, 0.5204, 0.8494", \
+            "0.2238, 0.2401, 0.2822, 0.3739, 0.5724, 0.9014", \
+            "0.3335, 0.3502, 0.3927, 0.4848, 0.6832, 1.012", \
+            "0.4209, 0.4385, 0.4823, 0.5756, 0.775, 1.104" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02725, 0.03948, 0.08118, 0.1951, 0.4604, 0.9054", \
-            "0.0273, 0.0396, 0.08154, 0.1956, 0.4604, 0.9054", \
-            "0.02693, 0.03923, 0.081, 0.1951, 0.4607, 0.9055", \
-            "0.02896, 0.04086, 0.0819, 0.1951, 0.4597, 0.9047", \
-            "0.0319, 0.04338, 0.08337, 0.1957, 0.4601, 0.9045" \
+            "0.02715, 0.03947, 0.08131, 0.1955, 0.4604, 0.9055", \
+            "0.02698, 0.03929, 0.08094, 0.1949, 0.4604, 0.9054", \
+            "0.02865, 0.04074, 0.08194, 0.1955, 0.4599, 0.9045", \
+            "0.0324, 0.04403, 0.0845, 0.1973, 0.4615, 0.9053" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1216, 0.1376, 0.183, 0.2946, 0.5438, 0.9584", \
-            "0.1625, 0.1785, 0.2242, 0.3359, 0.585, 0.9979", \
-            "0.2428, 0.2587, 0.3057, 0.4181, 0.6667, 1.08", \
-            "0.4754, 0.5203, 0.6242, 0.7698, 1.019, 1.431", \
-            "0.6672, 0.7237, 0.8648, 1.078, 1.362, 1.778" \
+            "0.1568, 0.1727, 0.2184, 0.3302, 0.5794, 0.9924", \
+            "0.212, 0.2279, 0.2735, 0.3853, 0.6341, 1.047", \
+            "0.3101, 0.3267, 0.3728, 0.4848, 0.7332, 1.146", \
+            "0.3782, 0.3961, 0.4585, 0.5818, 0.8306, 1.244" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02512, 0.03965, 0.09596, 0.2539, 0.6133, 1.213", \
-            "0.03119, 0.04421, 0.098, 0.2546, 0.6135, 1.213", \
-            "0.05518, 0.06887, 0.1109, 0.2581, 0.6147, 1.213", \
-            "0.1213, 0.1471, 0.2022, 0.3057, 0.6253, 1.217", \
-            "0.1887, 0.2209, 0.3038, 0.421, 0.6837, 1.234" \
+            "0.02791, 0.04174, 0.09703, 0.2542, 0.6135, 1.213", \
+            "0.03808, 0.05108, 0.1015, 0.2559, 0.6144, 1.213", \
+            "0.06237, 0.07952, 0.1232, 0.2627, 0.6167, 1.215", \
+            "0.08421, 0.1047, 0.1524, 0.2781, 0.6221, 1.218" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1396, 0.1561, 0.1983, 0.2901, 0.4894, 0.8215", \
-            "0.1754, 0.1919, 0.2342, 0.3265, 0.5256, 0.8545", \
-            "0.2462, 0.2625, 0.3057, 0.4009, 0.5997, 0.9284", \
-            "0.4823, 0.5233, 0.6139, 0.7395, 0.9439, 1.274", \
-            "0.6008, 0.6536, 0.7804, 0.9625, 1.201, 1.538" \
+            "0.1709, 0.1873, 0.2296, 0.3218, 0.5204, 0.8494", \
+            "0.2238, 0.2401, 0.2822, 0.3739, 0.5724, 0.9014", \
+            "0.3335, 0.3502, 0.3927, 0.4848, 0.6832, 1.012", \
+            "0.4209, 0.4385, 0.4823, 0.5756, 0.775, 1.104" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02725, 0.03948, 0.08118, 0.1951, 0.4604, 0.9054", \
-            "0.03061, 0.04229, 0.08293, 0.1958, 0.4604, 0.9054", \
-            "0.05201, 0.0632, 0.09696, 0.203, 0.463, 0.9058", \
-            "0.118, 0.1377, 0.1768, 0.2517, 0.4801, 0.9133", \
-            "0.1864, 0.2127, 0.2733, 0.3532, 0.5401, 0.9374" \
+            "0.0284, 0.04041, 0.08161, 0.1955, 0.4604, 0.9055", \
+            "0.03786, 0.04921, 0.08786, 0.1989, 0.4619, 0.9055", \
+            "0.06219, 0.07616, 0.1106, 0.2097, 0.4665, 0.9098", \
+            "0.08419, 0.101, 0.1389, 0.2288, 0.4744, 0.9132" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006573, 0.006738, 0.007017, 0.007274, 0.007228, 0.007292", \
-            "0.006389, 0.006501, 0.006751, 0.006982, 0.007085, 0.007125", \
-            "0.006512, 0.006532, 0.006681, 0.006902, 0.007054, 0.007121", \
-            "0.009483, 0.009272, 0.009169, 0.009242, 0.009382, 0.009489", \
-            "0.01506, 0.01457, 0.01419, 0.0141, 0.01416, 0.01425" \
+            "0.006573, 0.006738, 0.007017, 0.007273, 0.007227, 0.007292", \
+            "0.006391, 0.00651, 0.006764, 0.006985, 0.007099, 0.007138", \
+            "0.006404, 0.006452, 0.006633, 0.006853, 0.007015, 0.007075", \
+            "0.007932, 0.00783, 0.007828, 0.007956, 0.008099, 0.008194", \
+            "0.0109, 0.01064, 0.01048, 0.0105, 0.01061, 0.01071" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01146, 0.01172, 0.01197, 0.01224, 0.01216, 0.01223", \
-            "0.01134, 0.01148, 0.01179, 0.01202, 0.01222, 0.01226", \
-            "0.01153, 0.01153, 0.01175, 0.01201, 0.01216, 0.01226", \
-            "0.01463, 0.0144, 0.01428, 0.0144, 0.01461, 0.01473", \
-            "0.02043, 0.01991, 0.01951, 0.01944, 0.01956, 0.0197" \
+            "0.01146, 0.01172, 0.01198, 0.01223, 0.01215, 0.01224", \
+            "0.01135, 0.01149, 0.0118, 0.01204, 0.01225, 0.01231", \
+            "0.01144, 0.01147, 0.01171, 0.01197, 0.0121, 0.01218", \
+            "0.01317, 0.01305, 0.01305, 0.01321, 0.0134, 0.0135", \
+            "0.01628, 0.01599, 0.01584, 0.0159, 0.01604, 0.01615" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004747, 0.004913, 0.005199, 0.005418, 0.005415, 0.005405", \
-            "0.004524, 0.004635, 0.004883, 0.005117, 0.005217, 0.005256", \
-            "0.004644, 0.004661, 0.004799, 0.005017, 0.005168, 0.005235", \
-            "0.008043, 0.0078, 0.007671, 0.007737, 0.007879, 0.007988", \
-            "0.01444, 0.01389, 0.01344, 0.01331, 0.01337, 0.01347" \
+            "0.004746, 0.004912, 0.005199, 0.005417, 0.005415, 0.005405", \
+            "0.004524, 0.004647, 0.004903, 0.00511, 0.005222, 0.005259", \
+            "0.004513, 0.004561, 0.004743, 0.004954, 0.005116, 0.005174", \
+            "0.006043, 0.005941, 0.005937, 0.006065, 0.006211, 0.006307", \
+            "0.009011, 0.008754, 0.008598, 0.008615, 0.008724, 0.008822" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0133, 0.01359, 0.01383, 0.01409, 0.01412, 0.01419", \
-            "0.01314, 0.01328, 0.0136, 0.01384, 0.01407, 0.01414", \
-            "0.01334, 0.01337, 0.01354, 0.01381, 0.01399, 0.01409", \
-            "0.01685, 0.01658, 0.01644, 0.01655, 0.01677, 0.01691", \
-            "0.02352, 0.02295, 0.0224, 0.02235, 0.02246, 0.02263" \
+            "0.0133, 0.01359, 0.01383, 0.01408, 0.01411, 0.01418", \
+            "0.01314, 0.01329, 0.01361, 0.01385, 0.01409, 0.01417", \
+            "0.01323, 0.01325, 0.0135, 0.01377, 0.01393, 0.01402", \
+            "0.01496, 0.01484, 0.01484, 0.01501, 0.01521, 0.01532", \
+            "0.01807, 0.01778, 0.01759, 0.0177, 0.01784, 0.01796" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.004188, 0.004415, 0.004751, 0.005068, 0.004729, 0.004626", \
-            "0.003541, 0.003644, 0.003913, 0.004177, 0.004451, 0.004488", \
-            "0.005209, 0.005145, 0.005225, 0.005431, 0.005651, 0.005731", \
-            "0.01953, 0.01889, 0.01844, 0.0184, 0.0185, 0.01861", \
-            "0.04115, 0.04003, 0.03861, 0.03802, 0.03788, 0.0379" \
+            "0.003502, 0.003638, 0.003926, 0.004167, 0.004531, 0.004564", \
+            "0.004062, 0.004107, 0.004285, 0.004499, 0.00467, 0.004733", \
+            "0.008886, 0.008727, 0.008719, 0.008855, 0.009013, 0.009109", \
+            "0.01629, 0.01591, 0.01571, 0.01574, 0.01585, 0.01595" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01583, 0.01605, 0.01639, 0.01651, 0.01645, 0.01614", \
-            "0.01532, 0.01545, 0.01574, 0.016, 0.01621, 0.01623", \
-            "0.01688, 0.0168, 0.01691, 0.01714, 0.01733, 0.0174", \
-            "0.03116, 0.03054, 0.03004, 0.03001, 0.0302, 0.03032", \
-            "0.05304, 0.05198, 0.05055, 0.04997, 0.04987, 0.04996" \
+            "0.01531, 0.01546, 0.01575, 0.01602, 0.01637, 0.0164", \
+            "0.016, 0.01603, 0.01626, 0.01651, 0.01659, 0.01665", \
+            "0.02104, 0.02085, 0.02083, 0.021, 0.02117, 0.02127", \
+            "0.02866, 0.02824, 0.02803, 0.02809, 0.02822, 0.02834" \
           );
         }
       }
@@ -423,10 +423,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01674, 0.01688, 0.01708, 0.01721, 0.01731, 0.01732", \
-            "0.01655, 0.01668, 0.01692, 0.01712, 0.01713, 0.01717", \
-            "0.01702, 0.01714, 0.01737, 0.01758, 0.01765, 0.0177", \
-            "0.02062, 0.02069, 0.02088, 0.0211, 0.02131, 0.02121", \
-            "0.02513, 0.02517, 0.02531, 0.02552, 0.02555, 0.02559" \
+            "0.01656, 0.01669, 0.01693, 0.01714, 0.0173, 0.01734", \
+            "0.0169, 0.01703, 0.01727, 0.01742, 0.01745, 0.01752", \
+            "0.01925, 0.01934, 0.01955, 0.01974, 0.01988, 0.01982", \
+            "0.02283, 0.02289, 0.02304, 0.02331, 0.02344, 0.02349" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01023, 0.01043, 0.01069, 0.01101, 0.01104, 0.01108", \
-            "0.009621, 0.009786, 0.0101, 0.01033, 0.01058, 0.01062", \
-            "0.009695, 0.009842, 0.01013, 0.01034, 0.01047, 0.01051", \
-            "0.01271, 0.0128, 0.01302, 0.01324, 0.01337, 0.01342", \
-            "0.01711, 0.01714, 0.01731, 0.01753, 0.0177, 0.01777" \
+            "0.009637, 0.009803, 0.01011, 0.01039, 0.01054, 0.01058", \
+            "0.00965, 0.009802, 0.0101, 0.01034, 0.01035, 0.0104", \
+            "0.01184, 0.01195, 0.01219, 0.01239, 0.01256, 0.01263", \
+            "0.01571, 0.01576, 0.01596, 0.01617, 0.0163, 0.01638" \
           );
         }
       }
@@ -448,10 +448,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01047, 0.01065, 0.01092, 0.01114, 0.01102, 0.01097", \
-            "0.01005, 0.01016, 0.01042, 0.01065, 0.01079, 0.01083", \
-            "0.01112, 0.01114, 0.0113, 0.01151, 0.01165, 0.01171", \
-            "0.02007, 0.01979, 0.01966, 0.01975, 0.0199, 0.01991", \
-            "0.03314, 0.0326, 0.03196, 0.03177, 0.03171, 0.03175" \
+            "0.01003, 0.01017, 0.01043, 0.01065, 0.01092, 0.01095", \
+            "0.01048, 0.01057, 0.01078, 0.01096, 0.01106, 0.01113", \
+            "0.01407, 0.01403, 0.01413, 0.0143, 0.01444, 0.01446", \
+            "0.01956, 0.0194, 0.01938, 0.01952, 0.01965, 0.01972" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01303, 0.01324, 0.01354, 0.01376, 0.01374, 0.01361", \
-            "0.01247, 0.01262, 0.01292, 0.01317, 0.01339, 0.01343", \
-            "0.01329, 0.01332, 0.01352, 0.01374, 0.0139, 0.01395", \
-            "0.02194, 0.02167, 0.02153, 0.02162, 0.02178, 0.02187", \
-            "0.03507, 0.03456, 0.03393, 0.03375, 0.03379, 0.03386" \
+            "0.01247, 0.01263, 0.01293, 0.0132, 0.01346, 0.01349", \
+            "0.01283, 0.01292, 0.01318, 0.01342, 0.01347, 0.01352", \
+            "0.01644, 0.0164, 0.01651, 0.01669, 0.01687, 0.01695", \
+            "0.02219, 0.022, 0.02199, 0.02213, 0.02226, 0.02236" \
           );
         }
       }

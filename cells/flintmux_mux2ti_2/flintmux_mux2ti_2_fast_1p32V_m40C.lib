@@ -98,44 +98,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08295, 0.09589, 0.1286, 0.201, 0.3594, 0.6233", \
-            "0.116, 0.1294, 0.1626, 0.2354, 0.3939, 0.6559", \
-            "0.1761, 0.1921, 0.2292, 0.3032, 0.4612, 0.7233", \
-            "0.3293, 0.3515, 0.4046, 0.4922, 0.6543, 0.9167", \
-            "0.472, 0.4984, 0.5653, 0.6747, 0.8517, 1.122" \
+            "0.08239, 0.09534, 0.128, 0.2004, 0.3589, 0.623", \
+            "0.1084, 0.1217, 0.1548, 0.2274, 0.3864, 0.6484", \
+            "0.1582, 0.1731, 0.2084, 0.2818, 0.4401, 0.7022", \
+            "0.2649, 0.2841, 0.3282, 0.406, 0.5645, 0.8263", \
+            "0.3527, 0.3747, 0.4273, 0.513, 0.6744, 0.9378" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02135, 0.0314, 0.06649, 0.1654, 0.3949, 0.7791", \
-            "0.02329, 0.03331, 0.06774, 0.166, 0.3951, 0.7791", \
-            "0.03246, 0.04276, 0.07495, 0.169, 0.3963, 0.7795", \
-            "0.06314, 0.07567, 0.1106, 0.1934, 0.407, 0.784", \
-            "0.09523, 0.1091, 0.1513, 0.2356, 0.4372, 0.8031" \
+            "0.02133, 0.03137, 0.06646, 0.1654, 0.3949, 0.7791", \
+            "0.0227, 0.03272, 0.06743, 0.1659, 0.3952, 0.7791", \
+            "0.02873, 0.03876, 0.07178, 0.1677, 0.3958, 0.7793", \
+            "0.04809, 0.05911, 0.09033, 0.1771, 0.3994, 0.7811", \
+            "0.06684, 0.07864, 0.1121, 0.1928, 0.4082, 0.7865" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09524, 0.1088, 0.1406, 0.2048, 0.3386, 0.5597", \
-            "0.1241, 0.1378, 0.1704, 0.235, 0.3693, 0.589", \
-            "0.1809, 0.1965, 0.2327, 0.2995, 0.4337, 0.6535", \
-            "0.3154, 0.3366, 0.3868, 0.4686, 0.6104, 0.8318", \
-            "0.4269, 0.4521, 0.5152, 0.618, 0.779, 1.013" \
+            "0.09481, 0.1083, 0.1402, 0.2043, 0.3384, 0.5591", \
+            "0.1189, 0.1324, 0.1647, 0.2292, 0.3634, 0.583", \
+            "0.1649, 0.1797, 0.2143, 0.2802, 0.4143, 0.634", \
+            "0.259, 0.2774, 0.3197, 0.3915, 0.5271, 0.747", \
+            "0.3289, 0.3499, 0.3995, 0.4796, 0.6201, 0.8421" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02376, 0.03287, 0.0617, 0.1384, 0.3184, 0.623", \
-            "0.02524, 0.03438, 0.06292, 0.1391, 0.319, 0.6231", \
-            "0.03387, 0.04312, 0.07067, 0.1439, 0.3208, 0.6237", \
-            "0.06424, 0.07499, 0.1051, 0.1726, 0.3375, 0.6315", \
-            "0.0965, 0.1087, 0.1447, 0.2163, 0.3762, 0.6604" \
+            "0.02372, 0.03284, 0.06167, 0.1384, 0.3184, 0.623", \
+            "0.02474, 0.03381, 0.06249, 0.1389, 0.3189, 0.6231", \
+            "0.03062, 0.0397, 0.06753, 0.142, 0.3201, 0.6236", \
+            "0.04946, 0.05895, 0.08598, 0.1544, 0.3257, 0.6263", \
+            "0.0679, 0.07787, 0.1066, 0.1716, 0.338, 0.6338" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.08178, 0.09467, 0.1272, 0.1996, 0.3579, 0.6217", \
-            "0.1163, 0.1298, 0.163, 0.2357, 0.3941, 0.6561", \
-            "0.1799, 0.1962, 0.234, 0.3085, 0.4664, 0.7286", \
-            "0.3455, 0.3686, 0.4246, 0.5163, 0.6807, 0.9435", \
-            "0.5046, 0.5324, 0.6038, 0.7218, 0.9065, 1.18" \
+            "0.08118, 0.09404, 0.1266, 0.199, 0.3574, 0.6214", \
+            "0.108, 0.1212, 0.1542, 0.2268, 0.3857, 0.6478", \
+            "0.1582, 0.173, 0.2083, 0.2817, 0.44, 0.7022", \
+            "0.265, 0.2843, 0.3283, 0.4061, 0.5646, 0.8265", \
+            "0.3528, 0.3748, 0.4275, 0.5132, 0.6746, 0.9381" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02121, 0.03121, 0.06634, 0.1653, 0.3948, 0.7791", \
-            "0.0234, 0.03341, 0.06784, 0.1661, 0.3952, 0.7791", \
-            "0.03349, 0.04397, 0.07611, 0.1696, 0.3965, 0.7796", \
-            "0.0671, 0.08026, 0.117, 0.1996, 0.4104, 0.7853", \
-            "0.1024, 0.1175, 0.163, 0.2509, 0.4495, 0.8097" \
+            "0.02116, 0.03118, 0.0663, 0.1653, 0.3948, 0.7791", \
+            "0.02257, 0.03257, 0.06731, 0.1658, 0.3952, 0.7791", \
+            "0.02875, 0.03873, 0.07172, 0.1677, 0.3959, 0.7794", \
+            "0.04818, 0.05921, 0.09036, 0.1771, 0.3994, 0.7812", \
+            "0.06697, 0.07873, 0.1122, 0.1928, 0.4082, 0.7866" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09737, 0.111, 0.1429, 0.207, 0.341, 0.5619", \
-            "0.1258, 0.1395, 0.1723, 0.2371, 0.3713, 0.5911", \
-            "0.185, 0.2008, 0.2375, 0.3049, 0.4392, 0.6589", \
-            "0.3312, 0.3532, 0.4059, 0.4915, 0.6362, 0.8585", \
-            "0.4561, 0.4828, 0.5502, 0.6607, 0.8301, 1.069" \
+            "0.09692, 0.1105, 0.1424, 0.2066, 0.3407, 0.5614", \
+            "0.1203, 0.1338, 0.1662, 0.2308, 0.3649, 0.5846", \
+            "0.1658, 0.1806, 0.2152, 0.2812, 0.4154, 0.6351", \
+            "0.2596, 0.2779, 0.3202, 0.3921, 0.5278, 0.7477", \
+            "0.3293, 0.3503, 0.3999, 0.48, 0.6206, 0.8426" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02382, 0.03297, 0.06181, 0.1385, 0.3185, 0.6231", \
-            "0.02543, 0.03461, 0.06326, 0.1393, 0.3191, 0.6231", \
-            "0.03469, 0.04405, 0.07163, 0.1447, 0.3213, 0.624", \
-            "0.06811, 0.0794, 0.1109, 0.1789, 0.3422, 0.6338", \
-            "0.1039, 0.1172, 0.1559, 0.2312, 0.3896, 0.67" \
+            "0.02377, 0.03293, 0.06177, 0.1384, 0.3184, 0.623", \
+            "0.02481, 0.03394, 0.06267, 0.1389, 0.3189, 0.6231", \
+            "0.03063, 0.03974, 0.06759, 0.1421, 0.3202, 0.6236", \
+            "0.04943, 0.05894, 0.08602, 0.1545, 0.3258, 0.6264", \
+            "0.06789, 0.07785, 0.1066, 0.1717, 0.3381, 0.6339" \
           );
         }
       }
@@ -198,11 +198,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.06999, 0.08296, 0.1157, 0.188, 0.3459, 0.6086", \
-            "0.116, 0.1301, 0.1639, 0.2367, 0.3949, 0.6569", \
-            "0.2158, 0.2347, 0.2762, 0.3505, 0.5077, 0.7696", \
-            "0.4618, 0.4899, 0.5612, 0.6694, 0.8347, 1.096", \
-            "0.636, 0.6689, 0.7623, 0.9205, 1.133, 1.408" \
+            "0.07, 0.08296, 0.1157, 0.188, 0.3459, 0.6086", \
+            "0.09919, 0.1129, 0.1462, 0.2188, 0.3775, 0.6396", \
+            "0.1478, 0.1642, 0.201, 0.2742, 0.4323, 0.6945", \
+            "0.244, 0.2655, 0.3149, 0.3945, 0.5521, 0.8137", \
+            "0.3194, 0.3436, 0.4033, 0.4956, 0.657, 0.9203" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,21 +210,21 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02127, 0.03124, 0.06633, 0.1653, 0.3948, 0.7789", \
-            "0.0272, 0.03651, 0.06928, 0.1664, 0.3952, 0.7791", \
-            "0.04755, 0.05725, 0.08467, 0.1719, 0.397, 0.7798", \
-            "0.1172, 0.1305, 0.1674, 0.2333, 0.4202, 0.7873", \
-            "0.1956, 0.2108, 0.2629, 0.3516, 0.5083, 0.8315" \
+            "0.02489, 0.03438, 0.06806, 0.1659, 0.3953, 0.7789", \
+            "0.0357, 0.04521, 0.07506, 0.1685, 0.3964, 0.7796", \
+            "0.06223, 0.07354, 0.1032, 0.1822, 0.4007, 0.7819", \
+            "0.0865, 0.09896, 0.1338, 0.2066, 0.4131, 0.7889" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.07838, 0.09181, 0.1238, 0.1878, 0.3208, 0.5409", \
-            "0.1202, 0.1343, 0.1673, 0.2319, 0.3655, 0.585", \
-            "0.2167, 0.2347, 0.2743, 0.3419, 0.4749, 0.6945", \
-            "0.4282, 0.4547, 0.5186, 0.6142, 0.7596, 0.9802", \
-            "0.5342, 0.5655, 0.6492, 0.7835, 0.9653, 1.202" \
+            "0.07839, 0.09181, 0.1238, 0.1878, 0.3208, 0.5409", \
+            "0.1064, 0.1201, 0.1527, 0.2172, 0.351, 0.5706", \
+            "0.1539, 0.1698, 0.2055, 0.2716, 0.4058, 0.6255", \
+            "0.2427, 0.2633, 0.3101, 0.3836, 0.5184, 0.7378", \
+            "0.3096, 0.3331, 0.3893, 0.4748, 0.6152, 0.8367" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02346, 0.03261, 0.06159, 0.1384, 0.3184, 0.623", \
-            "0.02825, 0.03683, 0.06451, 0.1401, 0.3192, 0.6231", \
-            "0.04777, 0.05611, 0.07965, 0.1477, 0.3224, 0.6243", \
-            "0.1055, 0.1176, 0.1474, 0.2017, 0.3488, 0.635", \
-            "0.1788, 0.193, 0.2324, 0.2968, 0.4229, 0.6806" \
+            "0.0261, 0.03493, 0.06318, 0.1392, 0.3188, 0.6229", \
+            "0.03689, 0.04534, 0.07096, 0.1434, 0.3211, 0.624", \
+            "0.0629, 0.07262, 0.09809, 0.16, 0.3277, 0.6275", \
+            "0.0866, 0.09775, 0.1269, 0.1849, 0.3427, 0.6359" \
           );
         }
       }
@@ -249,11 +249,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09634, 0.1093, 0.1419, 0.2142, 0.3726, 0.6363", \
-            "0.1295, 0.1424, 0.1751, 0.2475, 0.4064, 0.6685", \
-            "0.1796, 0.1925, 0.225, 0.2975, 0.4561, 0.7182", \
-            "0.259, 0.2722, 0.3049, 0.3772, 0.5348, 0.7967", \
-            "0.2593, 0.2729, 0.3061, 0.3785, 0.5362, 0.7983" \
+            "0.09635, 0.1093, 0.1419, 0.2142, 0.3726, 0.6363", \
+            "0.1224, 0.1353, 0.1679, 0.2405, 0.4004, 0.6625", \
+            "0.1584, 0.1712, 0.2038, 0.2762, 0.4351, 0.6971", \
+            "0.2211, 0.2344, 0.2675, 0.3403, 0.499, 0.7611", \
+            "0.2621, 0.2765, 0.3106, 0.3842, 0.5436, 0.8055" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02134, 0.03138, 0.06647, 0.1654, 0.3948, 0.779", \
-            "0.02129, 0.03143, 0.06659, 0.1656, 0.3951, 0.779", \
-            "0.02123, 0.03128, 0.06644, 0.1653, 0.3951, 0.779", \
-            "0.02325, 0.03296, 0.06732, 0.1656, 0.3949, 0.7787", \
-            "0.02534, 0.0348, 0.06829, 0.166, 0.3953, 0.7789" \
+            "0.02113, 0.03131, 0.06645, 0.1654, 0.3952, 0.7791", \
+            "0.02116, 0.03124, 0.06636, 0.1653, 0.3947, 0.7789", \
+            "0.02349, 0.03335, 0.06769, 0.1661, 0.3952, 0.7788", \
+            "0.02732, 0.03699, 0.06997, 0.1677, 0.3963, 0.7788" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1104, 0.1237, 0.1557, 0.2198, 0.3536, 0.5745", \
-            "0.1397, 0.153, 0.185, 0.2493, 0.3831, 0.6026", \
-            "0.1923, 0.2055, 0.2372, 0.301, 0.4346, 0.6543", \
-            "0.3166, 0.3299, 0.3619, 0.4259, 0.5581, 0.7776", \
-            "0.4076, 0.4212, 0.4537, 0.5179, 0.6509, 0.8706" \
+            "0.1345, 0.1478, 0.1797, 0.2439, 0.3782, 0.5979", \
+            "0.1716, 0.1848, 0.2166, 0.2807, 0.4145, 0.634", \
+            "0.2496, 0.263, 0.2952, 0.3596, 0.4938, 0.7134", \
+            "0.3139, 0.3279, 0.361, 0.4264, 0.5622, 0.7831" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02381, 0.03294, 0.0618, 0.1384, 0.3184, 0.6228", \
-            "0.02366, 0.03288, 0.06197, 0.1388, 0.3189, 0.6229", \
-            "0.02333, 0.03257, 0.06161, 0.1384, 0.3188, 0.6231", \
-            "0.02504, 0.03399, 0.06251, 0.1385, 0.3182, 0.6224", \
-            "0.02732, 0.03597, 0.06369, 0.1396, 0.3188, 0.6227" \
+            "0.02351, 0.03271, 0.06181, 0.1386, 0.3188, 0.623", \
+            "0.02338, 0.03262, 0.06163, 0.1381, 0.3182, 0.6228", \
+            "0.0249, 0.03398, 0.06258, 0.1392, 0.319, 0.6227", \
+            "0.02829, 0.03712, 0.06488, 0.1414, 0.3219, 0.6244" \
           );
         }
       }
@@ -298,11 +298,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.09634, 0.1093, 0.1419, 0.2142, 0.3726, 0.6363", \
-            "0.1295, 0.1424, 0.1751, 0.2475, 0.4064, 0.6685", \
-            "0.2158, 0.2347, 0.2762, 0.3505, 0.5077, 0.7696", \
-            "0.4618, 0.4899, 0.5612, 0.6694, 0.8347, 1.096", \
-            "0.636, 0.6689, 0.7623, 0.9205, 1.133, 1.408" \
+            "0.09635, 0.1093, 0.1419, 0.2142, 0.3726, 0.6363", \
+            "0.1224, 0.1353, 0.1679, 0.2405, 0.4004, 0.6625", \
+            "0.1584, 0.1712, 0.2038, 0.2762, 0.4351, 0.6971", \
+            "0.244, 0.2655, 0.3149, 0.3945, 0.5521, 0.8137", \
+            "0.3194, 0.3436, 0.4033, 0.4956, 0.657, 0.9203" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02134, 0.03138, 0.06647, 0.1654, 0.3948, 0.779", \
-            "0.0272, 0.03651, 0.06928, 0.1664, 0.3952, 0.7791", \
-            "0.04755, 0.05725, 0.08467, 0.1719, 0.397, 0.7798", \
-            "0.1172, 0.1305, 0.1674, 0.2333, 0.4202, 0.7873", \
-            "0.1956, 0.2108, 0.2629, 0.3516, 0.5083, 0.8315" \
+            "0.02489, 0.03438, 0.06806, 0.1659, 0.3953, 0.7791", \
+            "0.0357, 0.04521, 0.07506, 0.1685, 0.3964, 0.7796", \
+            "0.06223, 0.07354, 0.1032, 0.1822, 0.4007, 0.7819", \
+            "0.0865, 0.09896, 0.1338, 0.2066, 0.4131, 0.7889" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1104, 0.1237, 0.1557, 0.2198, 0.3536, 0.5745", \
-            "0.1397, 0.153, 0.185, 0.2493, 0.3831, 0.6026", \
-            "0.2167, 0.2347, 0.2743, 0.3419, 0.4749, 0.6945", \
-            "0.4282, 0.4547, 0.5186, 0.6142, 0.7596, 0.9802", \
-            "0.5342, 0.5655, 0.6492, 0.7835, 0.9653, 1.202" \
+            "0.1345, 0.1478, 0.1797, 0.2439, 0.3782, 0.5979", \
+            "0.1716, 0.1848, 0.2166, 0.2807, 0.4145, 0.634", \
+            "0.2496, 0.2633, 0.3101, 0.3836, 0.5184, 0.7378", \
+            "0.3139, 0.3331, 0.3893, 0.4748, 0.6152, 0.8367" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02381, 0.03294, 0.0618, 0.1384, 0.3184, 0.623", \
-            "0.02825, 0.03683, 0.06451, 0.1401, 0.3192, 0.6231", \
-            "0.04777, 0.05611, 0.07965, 0.1477, 0.3224, 0.6243", \
-            "0.1055, 0.1176, 0.1474, 0.2017, 0.3488, 0.635", \
-            "0.1788, 0.193, 0.2324, 0.2968, 0.4229, 0.6806" \
+            "0.0261, 0.03493, 0.06318, 0.1392, 0.3188, 0.623", \
+            "0.03689, 0.04534, 0.07096, 0.1434, 0.3211, 0.624", \
+            "0.0629, 0.07262, 0.09809, 0.16, 0.3277, 0.6275", \
+            "0.0866, 0.09775, 0.1269, 0.1849, 0.3427, 0.6359" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01374, 0.01374, 0.01422, 0.01475, 0.01495, 0.0148", \
-            "0.01379, 0.01361, 0.01391, 0.01443, 0.01469, 0.0148", \
-            "0.01589, 0.01513, 0.01483, 0.01506, 0.01545, 0.01563", \
-            "0.0304, 0.02804, 0.02581, 0.02492, 0.02474, 0.0248", \
-            "0.0519, 0.04857, 0.04408, 0.04172, 0.04064, 0.04032" \
+            "0.01373, 0.01374, 0.01422, 0.01474, 0.01495, 0.0148", \
+            "0.01371, 0.01358, 0.01391, 0.01443, 0.01474, 0.01484", \
+            "0.01494, 0.0144, 0.01431, 0.01466, 0.01497, 0.01513", \
+            "0.02333, 0.02158, 0.02031, 0.01994, 0.02002, 0.02017", \
+            "0.03538, 0.03269, 0.03012, 0.02901, 0.02867, 0.02864" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02002, 0.01991, 0.02037, 0.02092, 0.02103, 0.02149", \
-            "0.02011, 0.01977, 0.02012, 0.02067, 0.02101, 0.02116", \
-            "0.02236, 0.02132, 0.02107, 0.02142, 0.02182, 0.02202", \
-            "0.03701, 0.03442, 0.03197, 0.0312, 0.03128, 0.03144", \
-            "0.05867, 0.05536, 0.0505, 0.04806, 0.04741, 0.04733" \
+            "0.02002, 0.01991, 0.02037, 0.02092, 0.02101, 0.02153", \
+            "0.02004, 0.01974, 0.02012, 0.02069, 0.02101, 0.02116", \
+            "0.02148, 0.02067, 0.02062, 0.02105, 0.02149, 0.02167", \
+            "0.03014, 0.0282, 0.02682, 0.02656, 0.02682, 0.027", \
+            "0.04226, 0.03947, 0.03664, 0.03562, 0.03557, 0.03568" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01137, 0.01139, 0.01189, 0.01238, 0.01263, 0.0125", \
-            "0.0114, 0.01122, 0.01151, 0.01202, 0.01234, 0.01245", \
-            "0.01369, 0.01288, 0.01253, 0.01273, 0.01312, 0.01329", \
-            "0.02986, 0.02741, 0.02492, 0.02389, 0.02365, 0.0237", \
-            "0.05387, 0.05052, 0.04561, 0.04284, 0.04155, 0.04113" \
+            "0.01136, 0.01138, 0.01188, 0.01236, 0.01264, 0.0125", \
+            "0.0113, 0.01117, 0.01151, 0.012, 0.01241, 0.01251", \
+            "0.01252, 0.01198, 0.01189, 0.01224, 0.01254, 0.0127", \
+            "0.02093, 0.01917, 0.0179, 0.01753, 0.0176, 0.01775", \
+            "0.03298, 0.03029, 0.02772, 0.0266, 0.02626, 0.02623" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02239, 0.02231, 0.02275, 0.02329, 0.02348, 0.02368", \
-            "0.02244, 0.0221, 0.02244, 0.02301, 0.0234, 0.02356", \
-            "0.02484, 0.02381, 0.02344, 0.02379, 0.0242, 0.0244", \
-            "0.04109, 0.03842, 0.0357, 0.03477, 0.03482, 0.03499", \
-            "0.06536, 0.06204, 0.05677, 0.05385, 0.05299, 0.05285" \
+            "0.02239, 0.02231, 0.02275, 0.0233, 0.02353, 0.02364", \
+            "0.02236, 0.02206, 0.02245, 0.02302, 0.02343, 0.02358", \
+            "0.02379, 0.02297, 0.02293, 0.02337, 0.02381, 0.02399", \
+            "0.03244, 0.0305, 0.02912, 0.02886, 0.02913, 0.02932", \
+            "0.04456, 0.04177, 0.03894, 0.03792, 0.03788, 0.038" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01039, 0.01045, 0.01106, 0.01166, 0.01155, 0.01162", \
-            "0.01106, 0.01063, 0.01071, 0.01126, 0.01145, 0.01156", \
-            "0.02043, 0.01889, 0.01777, 0.01752, 0.01771, 0.01785", \
-            "0.06986, 0.0663, 0.06093, 0.05791, 0.05643, 0.05589", \
-            "0.1387, 0.1341, 0.1246, 0.1171, 0.1129, 0.1109" \
+            "0.01043, 0.01019, 0.01049, 0.01107, 0.01135, 0.01145", \
+            "0.0142, 0.01328, 0.01297, 0.01325, 0.01361, 0.01376", \
+            "0.0326, 0.03019, 0.02823, 0.02764, 0.02763, 0.02773", \
+            "0.05787, 0.05453, 0.0507, 0.04915, 0.04858, 0.04847" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02498, 0.02493, 0.02554, 0.02604, 0.0259, 0.02555", \
-            "0.0256, 0.02506, 0.02528, 0.02585, 0.02612, 0.02627", \
-            "0.0346, 0.03289, 0.03176, 0.03176, 0.03206, 0.03224", \
-            "0.08186, 0.07845, 0.07341, 0.07068, 0.06986, 0.06964", \
-            "0.149, 0.145, 0.1362, 0.129, 0.1257, 0.1242" \
+            "0.02516, 0.02481, 0.02519, 0.02582, 0.02627, 0.02637", \
+            "0.02935, 0.0282, 0.0279, 0.02825, 0.02887, 0.02905", \
+            "0.04824, 0.04568, 0.04341, 0.04293, 0.04317, 0.04333", \
+            "0.07335, 0.0701, 0.06597, 0.0644, 0.06425, 0.06433" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02618, 0.02616, 0.02655, 0.02696, 0.02714, 0.02718", \
-            "0.02636, 0.02634, 0.02679, 0.02728, 0.02749, 0.02768", \
-            "0.02899, 0.02895, 0.02933, 0.0298, 0.03002, 0.03012", \
-            "0.03943, 0.03919, 0.03937, 0.03979, 0.03986, 0.03999", \
-            "0.0518, 0.05142, 0.0515, 0.05186, 0.0523, 0.05235" \
+            "0.02618, 0.02616, 0.02655, 0.02696, 0.02714, 0.02736", \
+            "0.02633, 0.02632, 0.02675, 0.02725, 0.02759, 0.02773", \
+            "0.02802, 0.02801, 0.02844, 0.02893, 0.02913, 0.02929", \
+            "0.03618, 0.03601, 0.03633, 0.03676, 0.03704, 0.0371", \
+            "0.0478, 0.0472, 0.04727, 0.04758, 0.04806, 0.0482" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01783, 0.01772, 0.01814, 0.01872, 0.01896, 0.01906", \
-            "0.01754, 0.01737, 0.01788, 0.01845, 0.0189, 0.01901", \
-            "0.01938, 0.01919, 0.01964, 0.02017, 0.0205, 0.02062", \
-            "0.02922, 0.0288, 0.02896, 0.02941, 0.02985, 0.02999", \
-            "0.0418, 0.04118, 0.04115, 0.04146, 0.04185, 0.04199" \
+            "0.01753, 0.01736, 0.01787, 0.01846, 0.01887, 0.01897", \
+            "0.01875, 0.01857, 0.01904, 0.01955, 0.02001, 0.02012", \
+            "0.02697, 0.02661, 0.02684, 0.02732, 0.02763, 0.02779", \
+            "0.03964, 0.03908, 0.0391, 0.03954, 0.03992, 0.04004" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01828, 0.0183, 0.0188, 0.01931, 0.01934, 0.0194", \
-            "0.01871, 0.01849, 0.01875, 0.01927, 0.01947, 0.01962", \
-            "0.02471, 0.02392, 0.02355, 0.02366, 0.02386, 0.02399", \
-            "0.05464, 0.05275, 0.05015, 0.04885, 0.04814, 0.04794", \
-            "0.09524, 0.09278, 0.08804, 0.08449, 0.08261, 0.08162" \
+            "0.01828, 0.0183, 0.0188, 0.01931, 0.01934, 0.01949", \
+            "0.01838, 0.01825, 0.01862, 0.01916, 0.01947, 0.01959", \
+            "0.02111, 0.02064, 0.02071, 0.02109, 0.02137, 0.02153", \
+            "0.03439, 0.0331, 0.03228, 0.0322, 0.03233, 0.03241", \
+            "0.05283, 0.05087, 0.04898, 0.04836, 0.04832, 0.04833" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02141, 0.02132, 0.02184, 0.02238, 0.02243, 0.02231", \
-            "0.02157, 0.02122, 0.02158, 0.02215, 0.02251, 0.02264", \
-            "0.02699, 0.02604, 0.0257, 0.02597, 0.02628, 0.02643", \
-            "0.05554, 0.05363, 0.05119, 0.05004, 0.04985, 0.04982", \
-            "0.09542, 0.09309, 0.08868, 0.08525, 0.08375, 0.08312" \
+            "0.02135, 0.02109, 0.02153, 0.02214, 0.02257, 0.02267", \
+            "0.02405, 0.02339, 0.02347, 0.0239, 0.02444, 0.02458", \
+            "0.0376, 0.03615, 0.03512, 0.03513, 0.0354, 0.03556", \
+            "0.0565, 0.05459, 0.05253, 0.05197, 0.05208, 0.05218" \
           );
         }
       }

@@ -99,10 +99,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1868, 0.2168, 0.2937, 0.4707, 0.8621, 1.51", \
-            "0.2332, 0.2635, 0.3404, 0.5172, 0.9066, 1.554", \
-            "0.3495, 0.3823, 0.4618, 0.6384, 1.028, 1.675", \
-            "0.6179, 0.6645, 0.7628, 0.9463, 1.335, 1.982", \
-            "0.8754, 0.9351, 1.06, 1.261, 1.651, 2.297" \
+            "0.2257, 0.2559, 0.333, 0.5101, 0.8995, 1.547", \
+            "0.3176, 0.3495, 0.4281, 0.6052, 0.9948, 1.642", \
+            "0.5455, 0.5863, 0.6752, 0.8551, 1.244, 1.891", \
+            "0.7344, 0.7846, 0.8885, 1.074, 1.462, 2.109" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.04855, 0.07142, 0.156, 0.3971, 0.9518, 1.878", \
-            "0.04966, 0.07243, 0.1569, 0.3973, 0.9517, 1.878", \
-            "0.05766, 0.07969, 0.1612, 0.399, 0.9522, 1.878", \
-            "0.09908, 0.1225, 0.1939, 0.4127, 0.9562, 1.88", \
-            "0.1459, 0.1742, 0.2467, 0.4425, 0.9663, 1.884" \
+            "0.04913, 0.07202, 0.1566, 0.3972, 0.9517, 1.878", \
+            "0.05483, 0.077, 0.1595, 0.3982, 0.9519, 1.878", \
+            "0.0825, 0.1043, 0.1783, 0.4057, 0.9546, 1.879", \
+            "0.1136, 0.1377, 0.2061, 0.4182, 0.959, 1.882" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2172, 0.2523, 0.3285, 0.4861, 0.8215, 1.372", \
-            "0.2601, 0.2925, 0.3698, 0.528, 0.8616, 1.413", \
-            "0.3635, 0.3976, 0.4774, 0.6372, 0.9718, 1.524", \
-            "0.6115, 0.6565, 0.7526, 0.9222, 1.257, 1.808", \
-            "0.8323, 0.8888, 1.008, 1.198, 1.539, 2.089" \
+            "0.2545, 0.2868, 0.3637, 0.5223, 0.8556, 1.407", \
+            "0.3386, 0.3719, 0.4501, 0.6088, 0.9423, 1.494", \
+            "0.5468, 0.5873, 0.6754, 0.8397, 1.174, 1.725", \
+            "0.7108, 0.7592, 0.8607, 1.033, 1.369, 1.919" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0562, 0.07745, 0.1467, 0.3336, 0.7715, 1.509", \
-            "0.05676, 0.07803, 0.1472, 0.3341, 0.7716, 1.509", \
-            "0.06283, 0.08371, 0.1516, 0.3363, 0.7722, 1.509", \
-            "0.1017, 0.1234, 0.186, 0.3564, 0.7802, 1.513", \
-            "0.1482, 0.1735, 0.2374, 0.3939, 0.7974, 1.52" \
+            "0.05644, 0.07764, 0.147, 0.3339, 0.7716, 1.509", \
+            "0.06047, 0.08143, 0.1495, 0.3349, 0.7718, 1.509", \
+            "0.08664, 0.1073, 0.1706, 0.3469, 0.7766, 1.511", \
+            "0.1176, 0.1396, 0.1995, 0.3648, 0.784, 1.515" \
           );
         }
       }
@@ -148,10 +148,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1836, 0.2134, 0.29, 0.4667, 0.8579, 1.505", \
-            "0.2318, 0.262, 0.3387, 0.5154, 0.9049, 1.552", \
-            "0.353, 0.3862, 0.466, 0.6428, 1.032, 1.68", \
-            "0.6373, 0.6862, 0.7887, 0.9746, 1.364, 2.01", \
-            "0.9152, 0.9781, 1.112, 1.321, 1.713, 2.359" \
+            "0.2238, 0.2537, 0.3305, 0.5076, 0.8969, 1.545", \
+            "0.317, 0.3487, 0.4271, 0.6042, 0.9937, 1.641", \
+            "0.5458, 0.5866, 0.6754, 0.8552, 1.245, 1.892", \
+            "0.7349, 0.7852, 0.889, 1.074, 1.463, 2.11" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,10 +159,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.04792, 0.07079, 0.1556, 0.3969, 0.9517, 1.878", \
-            "0.04933, 0.07213, 0.1567, 0.3972, 0.9517, 1.878", \
-            "0.05849, 0.08051, 0.162, 0.3993, 0.9523, 1.878", \
-            "0.1046, 0.1291, 0.2006, 0.4157, 0.9572, 1.88", \
-            "0.1561, 0.1863, 0.2624, 0.4544, 0.9705, 1.886" \
+            "0.04861, 0.07142, 0.1562, 0.397, 0.9517, 1.878", \
+            "0.05439, 0.07657, 0.1593, 0.3981, 0.952, 1.878", \
+            "0.08252, 0.1042, 0.1782, 0.4057, 0.9548, 1.88", \
+            "0.1137, 0.1377, 0.2061, 0.4182, 0.9592, 1.882" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -170,10 +170,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2228, 0.2579, 0.3342, 0.492, 0.8277, 1.378", \
-            "0.2643, 0.2969, 0.3744, 0.5327, 0.8664, 1.418", \
-            "0.3687, 0.4033, 0.4834, 0.6442, 0.9789, 1.531", \
-            "0.6306, 0.6773, 0.7766, 0.9487, 1.285, 1.835", \
-            "0.8708, 0.9301, 1.057, 1.254, 1.598, 2.149" \
+            "0.2586, 0.291, 0.3682, 0.5269, 0.8602, 1.411", \
+            "0.3416, 0.375, 0.4534, 0.6122, 0.9458, 1.497", \
+            "0.5487, 0.5892, 0.6775, 0.842, 1.177, 1.728", \
+            "0.7124, 0.7608, 0.8623, 1.035, 1.37, 1.921" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -181,10 +181,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.05643, 0.07774, 0.1469, 0.3337, 0.7714, 1.509", \
-            "0.05711, 0.07847, 0.1476, 0.3344, 0.7717, 1.509", \
-            "0.06375, 0.08477, 0.1526, 0.3369, 0.7724, 1.509", \
-            "0.1064, 0.129, 0.192, 0.3609, 0.7821, 1.514", \
-            "0.1578, 0.1849, 0.2519, 0.407, 0.8041, 1.523" \
+            "0.05667, 0.07794, 0.1473, 0.3342, 0.7716, 1.509", \
+            "0.06067, 0.08168, 0.1499, 0.3352, 0.7719, 1.509", \
+            "0.08666, 0.1074, 0.1708, 0.3473, 0.7769, 1.512", \
+            "0.1176, 0.1396, 0.1996, 0.3651, 0.7844, 1.516" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.153, 0.183, 0.2597, 0.4362, 0.8256, 1.473", \
-            "0.2089, 0.2396, 0.3168, 0.4936, 0.883, 1.53", \
-            "0.3531, 0.3904, 0.4728, 0.6498, 1.039, 1.686", \
-            "0.7584, 0.8221, 0.9477, 1.138, 1.525, 2.171", \
-            "1.142, 1.226, 1.41, 1.651, 2.041, 2.684" \
+            "0.1978, 0.2282, 0.3051, 0.4818, 0.8712, 1.519", \
+            "0.2872, 0.321, 0.4004, 0.5776, 0.967, 1.614", \
+            "0.4825, 0.5305, 0.6268, 0.8062, 1.195, 1.842", \
+            "0.6344, 0.6935, 0.8123, 1, 1.387, 2.032" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.04762, 0.07044, 0.1555, 0.3969, 0.9517, 1.878", \
-            "0.05156, 0.07357, 0.157, 0.3975, 0.9517, 1.878", \
-            "0.0746, 0.09317, 0.1671, 0.4005, 0.9523, 1.878", \
-            "0.1675, 0.191, 0.244, 0.4287, 0.9592, 1.881", \
-            "0.271, 0.3046, 0.3732, 0.5099, 0.9807, 1.888" \
+            "0.05009, 0.07243, 0.1567, 0.3972, 0.9517, 1.878", \
+            "0.06284, 0.08295, 0.1618, 0.3988, 0.952, 1.878", \
+            "0.1073, 0.1287, 0.1922, 0.4093, 0.9561, 1.88", \
+            "0.1479, 0.1741, 0.2357, 0.428, 0.9613, 1.884" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1789, 0.2117, 0.2878, 0.4445, 0.7781, 1.329", \
-            "0.2258, 0.2581, 0.3346, 0.4917, 0.8242, 1.375", \
-            "0.3652, 0.4014, 0.4823, 0.6413, 0.974, 1.525", \
-            "0.7635, 0.8215, 0.937, 1.112, 1.446, 1.996", \
-            "1.11, 1.186, 1.348, 1.565, 1.908, 2.456" \
+            "0.2182, 0.2503, 0.3266, 0.4838, 0.8161, 1.367", \
+            "0.3083, 0.3424, 0.4208, 0.579, 0.9115, 1.462", \
+            "0.5014, 0.547, 0.64, 0.8038, 1.137, 1.688", \
+            "0.6419, 0.6974, 0.8094, 0.9832, 1.316, 1.866" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.05484, 0.07617, 0.1458, 0.3331, 0.7712, 1.509", \
-            "0.05679, 0.07774, 0.1469, 0.3334, 0.7709, 1.509", \
-            "0.07503, 0.09337, 0.1567, 0.3377, 0.7718, 1.509", \
-            "0.1607, 0.1814, 0.2283, 0.3737, 0.7853, 1.515", \
-            "0.2557, 0.2841, 0.3389, 0.4509, 0.8137, 1.525" \
+            "0.05592, 0.07697, 0.1464, 0.3332, 0.7708, 1.509", \
+            "0.06573, 0.08524, 0.1514, 0.3352, 0.7711, 1.508", \
+            "0.1098, 0.129, 0.1836, 0.3517, 0.7785, 1.512", \
+            "0.1505, 0.1734, 0.226, 0.3746, 0.7868, 1.518" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2067, 0.2496, 0.326, 0.5024, 0.8936, 1.541", \
-            "0.266, 0.2961, 0.3728, 0.55, 0.9395, 1.587", \
-            "0.3721, 0.4022, 0.4789, 0.6559, 1.045, 1.693", \
-            "0.5874, 0.6177, 0.6944, 0.871, 1.26, 1.908", \
-            "0.7366, 0.7676, 0.8448, 1.021, 1.41, 2.058" \
+            "0.2621, 0.2922, 0.3692, 0.5461, 0.9355, 1.583", \
+            "0.3417, 0.3717, 0.4485, 0.6255, 1.015, 1.663", \
+            "0.4942, 0.5246, 0.6014, 0.7782, 1.167, 1.815", \
+            "0.6049, 0.6363, 0.7139, 0.891, 1.28, 1.927" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.04856, 0.07141, 0.1561, 0.3969, 0.9516, 1.878", \
-            "0.0488, 0.0717, 0.1563, 0.3972, 0.9518, 1.878", \
-            "0.04867, 0.07154, 0.1565, 0.3975, 0.9517, 1.878", \
-            "0.05045, 0.07271, 0.1567, 0.3971, 0.9514, 1.878", \
-            "0.05417, 0.07554, 0.1579, 0.3972, 0.9511, 1.878" \
+            "0.04869, 0.07164, 0.1564, 0.3974, 0.9516, 1.878", \
+            "0.04856, 0.07138, 0.1563, 0.3971, 0.9518, 1.878", \
+            "0.05012, 0.0726, 0.1567, 0.3968, 0.9512, 1.878", \
+            "0.05404, 0.07585, 0.1582, 0.3973, 0.9512, 1.877" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2568, 0.289, 0.3657, 0.5233, 0.8576, 1.408", \
-            "0.3008, 0.3331, 0.4101, 0.5684, 0.9012, 1.452", \
-            "0.3935, 0.4257, 0.5023, 0.6595, 0.9924, 1.543", \
-            "0.6221, 0.6541, 0.7305, 0.8876, 1.22, 1.771", \
-            "0.8338, 0.8663, 0.9432, 1.1, 1.433, 1.983" \
+            "0.2976, 0.3299, 0.4067, 0.5647, 0.8975, 1.448", \
+            "0.3717, 0.4038, 0.4805, 0.6383, 0.9711, 1.522", \
+            "0.5316, 0.5639, 0.6405, 0.7979, 1.13, 1.68", \
+            "0.6639, 0.6966, 0.7737, 0.9316, 1.264, 1.814" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0564, 0.07773, 0.1469, 0.3337, 0.7716, 1.509", \
-            "0.05669, 0.07801, 0.1473, 0.3339, 0.7716, 1.509", \
-            "0.05617, 0.07762, 0.1473, 0.3345, 0.7717, 1.509", \
-            "0.05684, 0.07799, 0.1471, 0.3333, 0.7709, 1.509", \
-            "0.05992, 0.08047, 0.1483, 0.3336, 0.7705, 1.508" \
+            "0.05653, 0.07789, 0.1473, 0.334, 0.7716, 1.509", \
+            "0.05602, 0.07742, 0.1468, 0.3341, 0.7716, 1.509", \
+            "0.05673, 0.07801, 0.1471, 0.3331, 0.7704, 1.508", \
+            "0.05917, 0.08003, 0.1486, 0.3344, 0.7709, 1.508" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2067, 0.2496, 0.326, 0.5024, 0.8936, 1.541", \
-            "0.266, 0.2961, 0.3728, 0.55, 0.9395, 1.587", \
-            "0.3721, 0.4022, 0.4789, 0.6559, 1.045, 1.693", \
-            "0.7584, 0.8221, 0.9477, 1.138, 1.525, 2.171", \
-            "1.142, 1.226, 1.41, 1.651, 2.041, 2.684" \
+            "0.2621, 0.2922, 0.3692, 0.5461, 0.9355, 1.583", \
+            "0.3417, 0.3717, 0.4485, 0.6255, 1.015, 1.663", \
+            "0.4942, 0.5305, 0.6268, 0.8062, 1.195, 1.842", \
+            "0.6344, 0.6935, 0.8123, 1, 1.387, 2.032" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.04856, 0.07141, 0.1561, 0.3969, 0.9517, 1.878", \
-            "0.05156, 0.07357, 0.157, 0.3975, 0.9518, 1.878", \
-            "0.0746, 0.09317, 0.1671, 0.4005, 0.9523, 1.878", \
-            "0.1675, 0.191, 0.244, 0.4287, 0.9592, 1.881", \
-            "0.271, 0.3046, 0.3732, 0.5099, 0.9807, 1.888" \
+            "0.05009, 0.07243, 0.1567, 0.3974, 0.9517, 1.878", \
+            "0.06284, 0.08295, 0.1618, 0.3988, 0.952, 1.878", \
+            "0.1073, 0.1287, 0.1922, 0.4093, 0.9561, 1.88", \
+            "0.1479, 0.1741, 0.2357, 0.428, 0.9613, 1.884" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2568, 0.289, 0.3657, 0.5233, 0.8576, 1.408", \
-            "0.3008, 0.3331, 0.4101, 0.5684, 0.9012, 1.452", \
-            "0.3935, 0.4257, 0.5023, 0.6595, 0.9924, 1.543", \
-            "0.7635, 0.8215, 0.937, 1.112, 1.446, 1.996", \
-            "1.11, 1.186, 1.348, 1.565, 1.908, 2.456" \
+            "0.2976, 0.3299, 0.4067, 0.5647, 0.8975, 1.448", \
+            "0.3717, 0.4038, 0.4805, 0.6383, 0.9711, 1.522", \
+            "0.5316, 0.5639, 0.6405, 0.8038, 1.137, 1.688", \
+            "0.6639, 0.6974, 0.8094, 0.9832, 1.316, 1.866" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0564, 0.07773, 0.1469, 0.3337, 0.7716, 1.509", \
-            "0.05679, 0.07801, 0.1473, 0.3339, 0.7716, 1.509", \
-            "0.07503, 0.09337, 0.1567, 0.3377, 0.7718, 1.509", \
-            "0.1607, 0.1814, 0.2283, 0.3737, 0.7853, 1.515", \
-            "0.2557, 0.2841, 0.3389, 0.4509, 0.8137, 1.525" \
+            "0.05653, 0.07789, 0.1473, 0.334, 0.7716, 1.509", \
+            "0.06573, 0.08524, 0.1514, 0.3352, 0.7716, 1.509", \
+            "0.1098, 0.129, 0.1836, 0.3517, 0.7785, 1.512", \
+            "0.1505, 0.1734, 0.226, 0.3746, 0.7868, 1.518" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008525, 0.008722, 0.009139, 0.00946, 0.009574, 0.009626", \
-            "0.00842, 0.008573, 0.00896, 0.009315, 0.009457, 0.009513", \
-            "0.008402, 0.008459, 0.008731, 0.009051, 0.009248, 0.009334", \
-            "0.009379, 0.009132, 0.009111, 0.009299, 0.009527, 0.009672", \
-            "0.01162, 0.01098, 0.01063, 0.01063, 0.0108, 0.01095" \
+            "0.008525, 0.008722, 0.009139, 0.00946, 0.009574, 0.009627", \
+            "0.008416, 0.008576, 0.008969, 0.00933, 0.009467, 0.009522", \
+            "0.008376, 0.008457, 0.008754, 0.009083, 0.009269, 0.009348", \
+            "0.008913, 0.008789, 0.008868, 0.009106, 0.00934, 0.009473", \
+            "0.0102, 0.00982, 0.009691, 0.009809, 0.01001, 0.01016" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01219, 0.01244, 0.0128, 0.01313, 0.01311, 0.01329", \
-            "0.01212, 0.01226, 0.0127, 0.01308, 0.01327, 0.01336", \
-            "0.01218, 0.01219, 0.01252, 0.0129, 0.01313, 0.01323", \
-            "0.01319, 0.01289, 0.01287, 0.0131, 0.01337, 0.01353", \
-            "0.0155, 0.01476, 0.01436, 0.01438, 0.0146, 0.01478" \
+            "0.01219, 0.01243, 0.0128, 0.01312, 0.01311, 0.0133", \
+            "0.01212, 0.01226, 0.01271, 0.0131, 0.0133, 0.01339", \
+            "0.01215, 0.01219, 0.01255, 0.01292, 0.01313, 0.01324", \
+            "0.01276, 0.01258, 0.01264, 0.01295, 0.01322, 0.01336", \
+            "0.01411, 0.01366, 0.0135, 0.01364, 0.01389, 0.01405" \
           );
         }
       }
@@ -371,21 +371,21 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.007135, 0.007337, 0.007771, 0.008075, 0.008234, 0.008284", \
-            "0.007015, 0.007169, 0.007566, 0.007906, 0.008044, 0.008097", \
-            "0.006977, 0.007029, 0.007298, 0.007623, 0.007821, 0.007907", \
-            "0.008068, 0.007782, 0.007731, 0.007905, 0.008132, 0.008278", \
-            "0.01062, 0.009892, 0.009472, 0.00945, 0.009604, 0.009756" \
+            "0.007008, 0.007173, 0.007576, 0.007908, 0.00804, 0.008092", \
+            "0.006942, 0.007026, 0.007326, 0.007659, 0.007844, 0.007921", \
+            "0.007467, 0.007344, 0.007423, 0.007662, 0.007895, 0.008029", \
+            "0.008751, 0.008375, 0.008245, 0.008364, 0.008565, 0.008717" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01361, 0.01388, 0.01424, 0.01458, 0.0147, 0.01479", \
-            "0.01352, 0.01366, 0.01411, 0.0145, 0.01469, 0.01479", \
-            "0.01357, 0.01357, 0.0139, 0.01429, 0.01453, 0.01465", \
-            "0.01468, 0.01434, 0.0143, 0.01451, 0.01479, 0.01496", \
-            "0.01731, 0.01649, 0.01601, 0.01599, 0.01622, 0.0164" \
+            "0.01361, 0.01388, 0.01424, 0.01458, 0.01468, 0.01479", \
+            "0.01351, 0.01366, 0.01411, 0.01451, 0.0147, 0.0148", \
+            "0.01354, 0.01357, 0.01393, 0.01431, 0.01454, 0.01465", \
+            "0.01413, 0.01395, 0.01401, 0.01433, 0.01461, 0.01476", \
+            "0.01549, 0.01504, 0.01488, 0.01502, 0.01528, 0.01544" \
           );
         }
       }
@@ -397,10 +397,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.006977, 0.007252, 0.007783, 0.00801, 0.00799, 0.008023", \
-            "0.00642, 0.006572, 0.006999, 0.007391, 0.007529, 0.007578", \
-            "0.006652, 0.006584, 0.006768, 0.007083, 0.007307, 0.007407", \
-            "0.01202, 0.01126, 0.0108, 0.01077, 0.01094, 0.01109", \
-            "0.02147, 0.02, 0.01872, 0.01827, 0.01822, 0.0183" \
+            "0.006394, 0.006573, 0.007012, 0.007387, 0.007511, 0.007556", \
+            "0.006376, 0.006427, 0.006712, 0.007079, 0.007277, 0.007359", \
+            "0.008356, 0.008077, 0.008083, 0.008304, 0.008532, 0.008668", \
+            "0.01169, 0.01105, 0.01078, 0.01086, 0.01104, 0.01119" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.0158, 0.01606, 0.01652, 0.01673, 0.01685, 0.01691", \
-            "0.01531, 0.01547, 0.01592, 0.01625, 0.01639, 0.01645", \
-            "0.01554, 0.01547, 0.0157, 0.01605, 0.01626, 0.01637", \
-            "0.02063, 0.01987, 0.01939, 0.0194, 0.01959, 0.01974", \
-            "0.02985, 0.02854, 0.02726, 0.02677, 0.02678, 0.02689" \
+            "0.01529, 0.01546, 0.01593, 0.01621, 0.01633, 0.01639", \
+            "0.01536, 0.0154, 0.01572, 0.01606, 0.01625, 0.01634", \
+            "0.0174, 0.01707, 0.01706, 0.01732, 0.01755, 0.01769", \
+            "0.02077, 0.02004, 0.01972, 0.01981, 0.02004, 0.02018" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01648, 0.01664, 0.01695, 0.01714, 0.01728, 0.01745", \
-            "0.0163, 0.01646, 0.0168, 0.01701, 0.01716, 0.01723", \
-            "0.01637, 0.01653, 0.01687, 0.01713, 0.01726, 0.01734", \
-            "0.01762, 0.01774, 0.01803, 0.01833, 0.01849, 0.01855", \
-            "0.01958, 0.01964, 0.01989, 0.02019, 0.02036, 0.02045" \
+            "0.01648, 0.01665, 0.01695, 0.01714, 0.01728, 0.01745", \
+            "0.01628, 0.01644, 0.01679, 0.01704, 0.0172, 0.01726", \
+            "0.01637, 0.01653, 0.01688, 0.01711, 0.01724, 0.01735", \
+            "0.01717, 0.01731, 0.01762, 0.01793, 0.01807, 0.01812", \
+            "0.01853, 0.01859, 0.01889, 0.01919, 0.01937, 0.01943" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01132, 0.01151, 0.01191, 0.01219, 0.0124, 0.01248", \
-            "0.01091, 0.01107, 0.01151, 0.01184, 0.01199, 0.01206", \
-            "0.01074, 0.01088, 0.0113, 0.01163, 0.01179, 0.01186", \
-            "0.01168, 0.01178, 0.01213, 0.01247, 0.01266, 0.01275", \
-            "0.01357, 0.0136, 0.01387, 0.01421, 0.01442, 0.01452" \
+            "0.0109, 0.01106, 0.0115, 0.01181, 0.01197, 0.01205", \
+            "0.01075, 0.0109, 0.01132, 0.01164, 0.01179, 0.01186", \
+            "0.01141, 0.01153, 0.0119, 0.01222, 0.0124, 0.01248", \
+            "0.01283, 0.0129, 0.01321, 0.01354, 0.01373, 0.01383" \
           );
         }
       }
@@ -448,10 +448,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01173, 0.01195, 0.01237, 0.01257, 0.01264, 0.01274", \
-            "0.01136, 0.01152, 0.0119, 0.0122, 0.01235, 0.0124", \
-            "0.01151, 0.01156, 0.01182, 0.01211, 0.01228, 0.01237", \
-            "0.01482, 0.0145, 0.01442, 0.01455, 0.01471, 0.01482", \
-            "0.02053, 0.01982, 0.01931, 0.01923, 0.01929, 0.01938" \
+            "0.01134, 0.01151, 0.0119, 0.01221, 0.01236, 0.01241", \
+            "0.01137, 0.01148, 0.0118, 0.01209, 0.01226, 0.01236", \
+            "0.01277, 0.01269, 0.01285, 0.01311, 0.0133, 0.0134", \
+            "0.01511, 0.01482, 0.01483, 0.01502, 0.01521, 0.01531" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_2_slow_1p08V_125C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01356, 0.01378, 0.01422, 0.01446, 0.01463, 0.01469", \
-            "0.01311, 0.01327, 0.01372, 0.01405, 0.01419, 0.01426", \
-            "0.01314, 0.01318, 0.0135, 0.01384, 0.01402, 0.01411", \
-            "0.01615, 0.01583, 0.01576, 0.01594, 0.01613, 0.01624", \
-            "0.02171, 0.02107, 0.02056, 0.02049, 0.0206, 0.02071" \
+            "0.0131, 0.01326, 0.01371, 0.01401, 0.01415, 0.01422", \
+            "0.01305, 0.01315, 0.01352, 0.01385, 0.01402, 0.0141", \
+            "0.01441, 0.0143, 0.01448, 0.01477, 0.01498, 0.01508", \
+            "0.0168, 0.01647, 0.01646, 0.01667, 0.01688, 0.017" \
           );
         }
       }

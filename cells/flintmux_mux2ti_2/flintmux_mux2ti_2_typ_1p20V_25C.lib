@@ -98,11 +98,11 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1187, 0.1378, 0.1869, 0.3, 0.5493, 0.9632", \
-            "0.1605, 0.1801, 0.2296, 0.3423, 0.5913, 1.004", \
-            "0.2457, 0.2682, 0.3211, 0.4353, 0.685, 1.098", \
-            "0.4513, 0.4844, 0.5562, 0.6788, 0.9273, 1.34", \
-            "0.6416, 0.682, 0.7745, 0.9182, 1.172, 1.585" \
+            "0.1186, 0.1378, 0.1869, 0.2999, 0.5493, 0.9632", \
+            "0.1518, 0.1712, 0.2206, 0.3339, 0.5824, 0.9955", \
+            "0.2227, 0.244, 0.2955, 0.409, 0.6577, 1.071", \
+            "0.3799, 0.4083, 0.4697, 0.586, 0.8343, 1.247", \
+            "0.507, 0.541, 0.6146, 0.7374, 0.9856, 1.398" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,21 +110,21 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03061, 0.04556, 0.1004, 0.2561, 0.6149, 1.214", \
-            "0.03217, 0.04699, 0.1013, 0.2566, 0.6151, 1.214", \
-            "0.04129, 0.05582, 0.107, 0.2585, 0.6158, 1.215", \
-            "0.07773, 0.09514, 0.1423, 0.2754, 0.621, 1.217", \
-            "0.1148, 0.1353, 0.1895, 0.3112, 0.6365, 1.223" \
+            "0.0316, 0.04644, 0.1008, 0.2565, 0.615, 1.214", \
+            "0.03787, 0.05235, 0.1048, 0.2578, 0.6156, 1.214", \
+            "0.06157, 0.07704, 0.1232, 0.2653, 0.6182, 1.216", \
+            "0.08489, 0.1023, 0.1482, 0.278, 0.6227, 1.218" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1439, 0.1648, 0.2125, 0.3086, 0.5092, 0.8389", \
-            "0.1804, 0.201, 0.2494, 0.3458, 0.5454, 0.8751", \
-            "0.2571, 0.2798, 0.3312, 0.4298, 0.6311, 0.9608", \
-            "0.447, 0.4783, 0.5463, 0.6572, 0.861, 1.19", \
-            "0.6098, 0.648, 0.7345, 0.8669, 1.083, 1.416" \
+            "0.1439, 0.1648, 0.2125, 0.3086, 0.5091, 0.8388", \
+            "0.174, 0.1944, 0.2426, 0.3385, 0.539, 0.8686", \
+            "0.2397, 0.2615, 0.3116, 0.4091, 0.6093, 0.9389", \
+            "0.3837, 0.4112, 0.4706, 0.5741, 0.7755, 1.105", \
+            "0.4939, 0.5262, 0.5962, 0.7079, 0.9116, 1.241" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03589, 0.04923, 0.0914, 0.2035, 0.4665, 0.9108", \
-            "0.03675, 0.05007, 0.09224, 0.2041, 0.4667, 0.9107", \
-            "0.04442, 0.05761, 0.09837, 0.2078, 0.468, 0.9112", \
-            "0.07956, 0.09452, 0.134, 0.232, 0.4791, 0.9161", \
-            "0.1169, 0.1344, 0.1797, 0.274, 0.5052, 0.9291" \
+            "0.03632, 0.04965, 0.0919, 0.2039, 0.4666, 0.9107", \
+            "0.0417, 0.05484, 0.09596, 0.2061, 0.4675, 0.9111", \
+            "0.06452, 0.07816, 0.1164, 0.2188, 0.4728, 0.9139", \
+            "0.08783, 0.1026, 0.1409, 0.2361, 0.4811, 0.9179" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1166, 0.1356, 0.1845, 0.2974, 0.5467, 0.9605", \
-            "0.1602, 0.1796, 0.2292, 0.3418, 0.5912, 1.004", \
-            "0.2501, 0.273, 0.3265, 0.441, 0.6907, 1.104", \
-            "0.4693, 0.5039, 0.5796, 0.7055, 0.9545, 1.367", \
-            "0.6788, 0.7213, 0.8203, 0.9736, 1.233, 1.646" \
+            "0.1165, 0.1355, 0.1845, 0.2974, 0.5467, 0.9605", \
+            "0.1508, 0.17, 0.2193, 0.3325, 0.581, 0.9941", \
+            "0.2225, 0.2438, 0.2951, 0.4086, 0.6574, 1.071", \
+            "0.3801, 0.4085, 0.4699, 0.5862, 0.8346, 1.248", \
+            "0.5073, 0.5413, 0.615, 0.7377, 0.9859, 1.398" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.03022, 0.04517, 0.1001, 0.2561, 0.6149, 1.214", \
-            "0.0321, 0.04689, 0.1011, 0.2566, 0.615, 1.214", \
-            "0.04237, 0.05695, 0.1079, 0.2589, 0.616, 1.215", \
-            "0.08233, 0.1007, 0.1493, 0.2802, 0.6222, 1.217", \
-            "0.1233, 0.1452, 0.2037, 0.326, 0.6436, 1.226" \
+            "0.03021, 0.04517, 0.1001, 0.2561, 0.6149, 1.214", \
+            "0.03131, 0.04607, 0.1008, 0.2565, 0.615, 1.214", \
+            "0.03777, 0.05222, 0.1046, 0.2578, 0.6157, 1.214", \
+            "0.06167, 0.07703, 0.1231, 0.2653, 0.6183, 1.216", \
+            "0.08506, 0.1024, 0.1482, 0.2779, 0.6228, 1.219" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1472, 0.1681, 0.2159, 0.3121, 0.5127, 0.8424", \
-            "0.1828, 0.2035, 0.2521, 0.3487, 0.5484, 0.8781", \
-            "0.2615, 0.2844, 0.3364, 0.4356, 0.6368, 0.9664", \
-            "0.4648, 0.4974, 0.5684, 0.6826, 0.888, 1.217", \
-            "0.646, 0.6861, 0.7784, 0.9194, 1.143, 1.477" \
+            "0.1471, 0.1681, 0.2159, 0.3121, 0.5127, 0.8424", \
+            "0.1763, 0.1968, 0.2451, 0.3411, 0.5416, 0.8711", \
+            "0.2412, 0.2631, 0.3133, 0.4109, 0.6112, 0.9408", \
+            "0.3846, 0.4122, 0.4716, 0.5752, 0.7767, 1.106", \
+            "0.4947, 0.527, 0.597, 0.7087, 0.9126, 1.242" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.036, 0.04934, 0.09157, 0.2036, 0.4665, 0.9107", \
-            "0.03695, 0.05031, 0.09254, 0.2045, 0.4668, 0.9109", \
-            "0.04524, 0.05858, 0.0994, 0.2085, 0.4683, 0.9112", \
-            "0.08381, 0.0995, 0.1401, 0.2374, 0.4816, 0.9173", \
-            "0.1255, 0.1441, 0.1928, 0.2886, 0.5158, 0.9345" \
+            "0.03599, 0.04934, 0.09156, 0.2036, 0.4665, 0.9107", \
+            "0.03641, 0.04981, 0.09198, 0.2042, 0.4667, 0.9109", \
+            "0.04175, 0.05495, 0.09611, 0.2062, 0.4676, 0.9112", \
+            "0.06451, 0.07816, 0.1165, 0.219, 0.473, 0.9142", \
+            "0.08777, 0.1026, 0.1409, 0.2363, 0.4814, 0.9182" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.09832, 0.1174, 0.1665, 0.2792, 0.528, 0.9412", \
-            "0.1511, 0.1712, 0.2212, 0.334, 0.5832, 0.9963", \
-            "0.2728, 0.2996, 0.3561, 0.4697, 0.7181, 1.131", \
-            "0.5945, 0.6382, 0.7348, 0.8715, 1.118, 1.529", \
-            "0.8589, 0.9129, 1.05, 1.248, 1.518, 1.928" \
+            "0.1361, 0.1559, 0.2054, 0.3186, 0.5672, 0.9803", \
+            "0.2038, 0.2272, 0.2797, 0.3931, 0.6418, 1.055", \
+            "0.3383, 0.3711, 0.4393, 0.556, 0.8032, 1.216", \
+            "0.4415, 0.4801, 0.5647, 0.6921, 0.9386, 1.35" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03014, 0.04504, 0.1, 0.2561, 0.6149, 1.214", \
-            "0.03537, 0.0492, 0.1022, 0.2568, 0.6152, 1.214", \
-            "0.0582, 0.07092, 0.1144, 0.2605, 0.6161, 1.215", \
-            "0.1369, 0.1556, 0.1975, 0.3005, 0.6255, 1.218", \
-            "0.2259, 0.2503, 0.3155, 0.41, 0.6712, 1.231" \
+            "0.0334, 0.04757, 0.1013, 0.2565, 0.6152, 1.214", \
+            "0.04592, 0.05904, 0.1075, 0.2584, 0.6157, 1.215", \
+            "0.07973, 0.09562, 0.1367, 0.2694, 0.6192, 1.217", \
+            "0.1098, 0.1284, 0.1733, 0.2892, 0.625, 1.219" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1173, 0.1378, 0.1856, 0.2812, 0.481, 0.8105", \
-            "0.1632, 0.1839, 0.2322, 0.3284, 0.5277, 0.8569", \
-            "0.2823, 0.3078, 0.3618, 0.4608, 0.6602, 0.9892", \
-            "0.6029, 0.643, 0.7291, 0.8507, 1.054, 1.383", \
-            "0.8086, 0.8585, 0.9775, 1.145, 1.374, 1.705" \
+            "0.1522, 0.1727, 0.2205, 0.3164, 0.5161, 0.8453", \
+            "0.2214, 0.2444, 0.2951, 0.3926, 0.5926, 0.9217", \
+            "0.3537, 0.3849, 0.4497, 0.5536, 0.7538, 1.083", \
+            "0.4518, 0.4885, 0.5676, 0.6833, 0.8852, 1.213" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03514, 0.04852, 0.09108, 0.2034, 0.4663, 0.9107", \
-            "0.03806, 0.05101, 0.09263, 0.2043, 0.4666, 0.9107", \
-            "0.0585, 0.06997, 0.1056, 0.2108, 0.4688, 0.9112", \
-            "0.1281, 0.1439, 0.1778, 0.2545, 0.4854, 0.9186", \
-            "0.2088, 0.2289, 0.2758, 0.3461, 0.5351, 0.9379" \
+            "0.03667, 0.04982, 0.09175, 0.2036, 0.4664, 0.9107", \
+            "0.04812, 0.06015, 0.09868, 0.2072, 0.4677, 0.9109", \
+            "0.08233, 0.09605, 0.1295, 0.224, 0.4748, 0.9153", \
+            "0.1124, 0.1284, 0.1649, 0.2482, 0.4845, 0.9195" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1394, 0.159, 0.2079, 0.3207, 0.5701, 0.9844", \
-            "0.1811, 0.2003, 0.2495, 0.3624, 0.6118, 1.025", \
-            "0.2625, 0.2815, 0.3305, 0.4435, 0.6918, 1.105", \
-            "0.3989, 0.4183, 0.4675, 0.5799, 0.828, 1.241", \
-            "0.4824, 0.5026, 0.5523, 0.665, 0.913, 1.326" \
+            "0.1753, 0.1945, 0.2436, 0.3568, 0.606, 1.019", \
+            "0.2312, 0.2503, 0.2993, 0.4124, 0.6613, 1.074", \
+            "0.3314, 0.3509, 0.4003, 0.5133, 0.762, 1.175", \
+            "0.4029, 0.4236, 0.474, 0.5874, 0.8364, 1.25" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03059, 0.04551, 0.1004, 0.2561, 0.6149, 1.214", \
-            "0.03081, 0.04576, 0.1006, 0.2563, 0.6151, 1.214", \
-            "0.0307, 0.04564, 0.1006, 0.2563, 0.6152, 1.214", \
-            "0.03283, 0.04719, 0.1012, 0.256, 0.6146, 1.214", \
-            "0.03584, 0.04965, 0.1023, 0.2565, 0.6148, 1.214" \
+            "0.03058, 0.04561, 0.1005, 0.2563, 0.6152, 1.214", \
+            "0.0306, 0.04556, 0.1002, 0.2562, 0.615, 1.214", \
+            "0.03273, 0.04725, 0.1012, 0.2561, 0.6147, 1.214", \
+            "0.03697, 0.0509, 0.1033, 0.2574, 0.6152, 1.214" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1666, 0.187, 0.2349, 0.3309, 0.5314, 0.8637", \
-            "0.2034, 0.2239, 0.2719, 0.3684, 0.5685, 0.8978", \
-            "0.2751, 0.2953, 0.343, 0.4388, 0.6385, 0.9679", \
-            "0.4458, 0.4661, 0.5138, 0.6094, 0.8083, 1.137", \
-            "0.5957, 0.6165, 0.6647, 0.7605, 0.9597, 1.289" \
+            "0.1989, 0.2193, 0.2673, 0.3636, 0.5634, 0.8928", \
+            "0.2521, 0.2724, 0.3202, 0.4161, 0.6157, 0.945", \
+            "0.3622, 0.3826, 0.4305, 0.5265, 0.7261, 1.055", \
+            "0.4527, 0.4737, 0.5223, 0.6189, 0.8192, 1.149" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03597, 0.04935, 0.09159, 0.2036, 0.4665, 0.9108", \
-            "0.0361, 0.0495, 0.09182, 0.2041, 0.4665, 0.9108", \
-            "0.03552, 0.04895, 0.0915, 0.2038, 0.4667, 0.9108", \
-            "0.03673, 0.04997, 0.09186, 0.2034, 0.466, 0.9102", \
-            "0.03961, 0.05228, 0.09333, 0.2042, 0.4661, 0.9099" \
+            "0.03588, 0.04929, 0.09178, 0.2036, 0.4667, 0.9108", \
+            "0.03556, 0.04899, 0.09136, 0.2034, 0.4663, 0.9108", \
+            "0.03644, 0.04982, 0.092, 0.2036, 0.4659, 0.9099", \
+            "0.0393, 0.05224, 0.09359, 0.205, 0.4672, 0.9106" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1394, 0.159, 0.2079, 0.3207, 0.5701, 0.9844", \
-            "0.1811, 0.2003, 0.2495, 0.3624, 0.6118, 1.025", \
-            "0.2728, 0.2996, 0.3561, 0.4697, 0.7181, 1.131", \
-            "0.5945, 0.6382, 0.7348, 0.8715, 1.118, 1.529", \
-            "0.8589, 0.9129, 1.05, 1.248, 1.518, 1.928" \
+            "0.1753, 0.1945, 0.2436, 0.3568, 0.606, 1.019", \
+            "0.2312, 0.2503, 0.2993, 0.4124, 0.6613, 1.074", \
+            "0.3383, 0.3711, 0.4393, 0.556, 0.8032, 1.216", \
+            "0.4415, 0.4801, 0.5647, 0.6921, 0.9386, 1.35" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03059, 0.04551, 0.1004, 0.2561, 0.6149, 1.214", \
-            "0.03537, 0.0492, 0.1022, 0.2568, 0.6152, 1.214", \
-            "0.0582, 0.07092, 0.1144, 0.2605, 0.6161, 1.215", \
-            "0.1369, 0.1556, 0.1975, 0.3005, 0.6255, 1.218", \
-            "0.2259, 0.2503, 0.3155, 0.41, 0.6712, 1.231" \
+            "0.0334, 0.04757, 0.1013, 0.2565, 0.6152, 1.214", \
+            "0.04592, 0.05904, 0.1075, 0.2584, 0.6157, 1.215", \
+            "0.07973, 0.09562, 0.1367, 0.2694, 0.6192, 1.217", \
+            "0.1098, 0.1284, 0.1733, 0.2892, 0.625, 1.219" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1666, 0.187, 0.2349, 0.3309, 0.5314, 0.8637", \
-            "0.2034, 0.2239, 0.2719, 0.3684, 0.5685, 0.8978", \
-            "0.2823, 0.3078, 0.3618, 0.4608, 0.6602, 0.9892", \
-            "0.6029, 0.643, 0.7291, 0.8507, 1.054, 1.383", \
-            "0.8086, 0.8585, 0.9775, 1.145, 1.374, 1.705" \
+            "0.1989, 0.2193, 0.2673, 0.3636, 0.5634, 0.8928", \
+            "0.2521, 0.2724, 0.3202, 0.4161, 0.6157, 0.945", \
+            "0.3622, 0.3849, 0.4497, 0.5536, 0.7538, 1.083", \
+            "0.4527, 0.4885, 0.5676, 0.6833, 0.8852, 1.213" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03597, 0.04935, 0.09159, 0.2036, 0.4665, 0.9108", \
-            "0.03806, 0.05101, 0.09263, 0.2043, 0.4666, 0.9108", \
-            "0.0585, 0.06997, 0.1056, 0.2108, 0.4688, 0.9112", \
-            "0.1281, 0.1439, 0.1778, 0.2545, 0.4854, 0.9186", \
-            "0.2088, 0.2289, 0.2758, 0.3461, 0.5351, 0.9379" \
+            "0.03667, 0.04982, 0.09178, 0.2036, 0.4667, 0.9108", \
+            "0.04812, 0.06015, 0.09868, 0.2072, 0.4677, 0.9109", \
+            "0.08233, 0.09605, 0.1295, 0.224, 0.4748, 0.9153", \
+            "0.1124, 0.1284, 0.1649, 0.2482, 0.4845, 0.9195" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01077, 0.01096, 0.01146, 0.01188, 0.012, 0.01213", \
-            "0.01064, 0.01076, 0.01118, 0.01163, 0.01196, 0.01205", \
-            "0.0109, 0.01081, 0.01102, 0.01141, 0.01174, 0.01188", \
-            "0.0146, 0.01374, 0.01328, 0.0133, 0.01353, 0.01371", \
-            "0.02125, 0.01961, 0.01834, 0.01794, 0.01795, 0.01808" \
+            "0.01063, 0.01076, 0.01119, 0.01164, 0.01199, 0.01208", \
+            "0.01075, 0.01073, 0.01099, 0.01141, 0.01167, 0.0118", \
+            "0.01279, 0.01228, 0.0121, 0.01226, 0.01254, 0.01272", \
+            "0.01648, 0.01542, 0.01479, 0.01471, 0.01485, 0.01502" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.0156, 0.01577, 0.01625, 0.01674, 0.01677, 0.0169", \
-            "0.01548, 0.01555, 0.01605, 0.01652, 0.01681, 0.01691", \
-            "0.01584, 0.01565, 0.01592, 0.01637, 0.0167, 0.01686", \
-            "0.01971, 0.01867, 0.01818, 0.01827, 0.01858, 0.01878", \
-            "0.02653, 0.02481, 0.02332, 0.02292, 0.0231, 0.02329" \
+            "0.0156, 0.01577, 0.01625, 0.01671, 0.01679, 0.0169", \
+            "0.01547, 0.01556, 0.01606, 0.01654, 0.01682, 0.01693", \
+            "0.0157, 0.01558, 0.0159, 0.01637, 0.01667, 0.01682", \
+            "0.01796, 0.0173, 0.01712, 0.01735, 0.01768, 0.01787", \
+            "0.0219, 0.02063, 0.01992, 0.01986, 0.02013, 0.02032" \
           );
         }
       }
@@ -370,11 +370,11 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008938, 0.009137, 0.009659, 0.01006, 0.0102, 0.0103", \
-            "0.008778, 0.0089, 0.009329, 0.009763, 0.0101, 0.01019", \
-            "0.009055, 0.008948, 0.009137, 0.009529, 0.009833, 0.009972", \
-            "0.01322, 0.01227, 0.01173, 0.01171, 0.01193, 0.01211", \
-            "0.02077, 0.01902, 0.01755, 0.01705, 0.01703, 0.01716" \
+            "0.008937, 0.009137, 0.009658, 0.01006, 0.0102, 0.0103", \
+            "0.008764, 0.008901, 0.009334, 0.009758, 0.01012, 0.0102", \
+            "0.008859, 0.00884, 0.009109, 0.009515, 0.009794, 0.009914", \
+            "0.0109, 0.01039, 0.01021, 0.01037, 0.01065, 0.01083", \
+            "0.0146, 0.01353, 0.01291, 0.01282, 0.01296, 0.01314" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -382,10 +382,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01746, 0.01764, 0.0181, 0.01859, 0.01869, 0.01884", \
-            "0.01729, 0.01737, 0.01786, 0.01833, 0.01866, 0.01878", \
-            "0.01767, 0.01744, 0.01771, 0.01818, 0.01851, 0.01867", \
-            "0.02197, 0.0209, 0.02027, 0.02032, 0.02063, 0.02085", \
-            "0.02972, 0.02791, 0.0262, 0.02568, 0.02584, 0.02605" \
+            "0.01728, 0.01737, 0.01788, 0.01834, 0.01867, 0.01879", \
+            "0.0175, 0.01737, 0.0177, 0.01817, 0.01849, 0.01865", \
+            "0.01975, 0.01909, 0.01892, 0.01915, 0.01948, 0.01968", \
+            "0.0237, 0.02242, 0.02171, 0.02166, 0.02193, 0.02213" \
           );
         }
       }
@@ -396,22 +396,22 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.008433, 0.0087, 0.009308, 0.009726, 0.0095, 0.009608", \
-            "0.007922, 0.007973, 0.008384, 0.008856, 0.009365, 0.009456", \
-            "0.009888, 0.009465, 0.009371, 0.009665, 0.009995, 0.01016", \
-            "0.02588, 0.02406, 0.02249, 0.02192, 0.02186, 0.02197", \
-            "0.05037, 0.04751, 0.04371, 0.04193, 0.04124, 0.04106" \
+            "0.008432, 0.0087, 0.009308, 0.009726, 0.0095, 0.009608", \
+            "0.007826, 0.00795, 0.008418, 0.008854, 0.009393, 0.009474", \
+            "0.008535, 0.008403, 0.008612, 0.008998, 0.009279, 0.009406", \
+            "0.01418, 0.0133, 0.01292, 0.01304, 0.01329, 0.01347", \
+            "0.02258, 0.021, 0.02, 0.01979, 0.01991, 0.02007" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01984, 0.02008, 0.02067, 0.02106, 0.02095, 0.02083", \
-            "0.01938, 0.01943, 0.01991, 0.02043, 0.0208, 0.02089", \
-            "0.02126, 0.02077, 0.02075, 0.02112, 0.02145, 0.02161", \
-            "0.03683, 0.03511, 0.03352, 0.03305, 0.03314, 0.03329", \
-            "0.06092, 0.05839, 0.05484, 0.05312, 0.05257, 0.05252" \
+            "0.01984, 0.02008, 0.02066, 0.02106, 0.02095, 0.02083", \
+            "0.01932, 0.01943, 0.01995, 0.02048, 0.02096, 0.02104", \
+            "0.02024, 0.02002, 0.02028, 0.02074, 0.02099, 0.02112", \
+            "0.02626, 0.02518, 0.02477, 0.02494, 0.02523, 0.02543", \
+            "0.03491, 0.03325, 0.03202, 0.03191, 0.03208, 0.03225" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.02075, 0.02093, 0.02132, 0.02171, 0.02183, 0.02193", \
-            "0.02061, 0.02078, 0.02122, 0.02152, 0.0217, 0.0218", \
-            "0.02118, 0.02133, 0.02175, 0.02213, 0.02226, 0.02234", \
-            "0.02494, 0.02501, 0.02534, 0.02572, 0.02594, 0.02601", \
-            "0.02968, 0.02966, 0.02988, 0.03024, 0.03055, 0.03067" \
+            "0.02075, 0.02093, 0.02132, 0.02168, 0.02183, 0.02193", \
+            "0.02061, 0.02078, 0.02121, 0.02148, 0.02178, 0.02186", \
+            "0.02103, 0.0212, 0.02163, 0.02201, 0.02223, 0.02232", \
+            "0.02347, 0.02357, 0.02395, 0.02435, 0.02454, 0.02465", \
+            "0.0272, 0.02721, 0.02747, 0.02785, 0.02813, 0.02822" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01417, 0.01433, 0.0148, 0.01524, 0.01544, 0.01557", \
-            "0.01369, 0.0138, 0.01433, 0.01474, 0.0151, 0.01518", \
-            "0.0138, 0.01392, 0.01442, 0.01485, 0.01505, 0.01514", \
-            "0.01695, 0.01697, 0.01734, 0.01778, 0.01803, 0.01815", \
-            "0.02158, 0.02148, 0.02172, 0.02212, 0.02239, 0.02252" \
+            "0.01369, 0.01381, 0.01434, 0.0148, 0.01505, 0.01513", \
+            "0.01374, 0.01386, 0.01437, 0.01481, 0.01499, 0.01508", \
+            "0.01595, 0.016, 0.01642, 0.01684, 0.01707, 0.01718", \
+            "0.01981, 0.01976, 0.02007, 0.02049, 0.02075, 0.02089" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.01459, 0.01481, 0.01532, 0.01572, 0.01566, 0.01577", \
-            "0.01427, 0.01437, 0.0148, 0.01519, 0.01553, 0.01563", \
-            "0.01553, 0.0154, 0.01556, 0.0159, 0.01613, 0.01625", \
-            "0.02541, 0.02453, 0.02391, 0.02382, 0.0239, 0.02399", \
-            "0.04002, 0.03859, 0.03679, 0.03608, 0.03589, 0.03587" \
+            "0.01459, 0.01481, 0.01531, 0.0157, 0.01566, 0.01577", \
+            "0.01422, 0.01436, 0.01481, 0.01517, 0.01558, 0.01567", \
+            "0.01478, 0.0148, 0.01512, 0.0155, 0.01576, 0.01586", \
+            "0.01882, 0.01843, 0.01844, 0.01869, 0.01892, 0.01906", \
+            "0.02489, 0.02411, 0.02374, 0.02382, 0.02402, 0.02414" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.01701, 0.01721, 0.01773, 0.01815, 0.0182, 0.0182", \
-            "0.01653, 0.01661, 0.01712, 0.01758, 0.01795, 0.01803", \
-            "0.01753, 0.01734, 0.01759, 0.01798, 0.01825, 0.01838", \
-            "0.02689, 0.02604, 0.02543, 0.02541, 0.02559, 0.02572", \
-            "0.04125, 0.03993, 0.03828, 0.03762, 0.03748, 0.03752" \
+            "0.01651, 0.01662, 0.01714, 0.01764, 0.018, 0.01808", \
+            "0.01699, 0.01694, 0.01733, 0.01778, 0.01799, 0.0181", \
+            "0.0211, 0.02059, 0.0206, 0.02089, 0.02115, 0.0213", \
+            "0.02736, 0.02651, 0.02605, 0.0262, 0.02641, 0.02657" \
           );
         }
       }

@@ -98,44 +98,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.112, 0.1277, 0.1655, 0.2415, 0.4007, 0.6647", \
-            "0.1473, 0.1632, 0.2013, 0.2772, 0.4368, 0.6991", \
-            "0.2183, 0.2359, 0.2775, 0.3554, 0.5144, 0.7765", \
-            "0.4062, 0.4285, 0.4844, 0.5763, 0.7393, 1.001", \
-            "0.5794, 0.6045, 0.6724, 0.7853, 0.9626, 1.23" \
+            "0.1115, 0.1271, 0.1649, 0.2408, 0.4001, 0.6644", \
+            "0.14, 0.1559, 0.1938, 0.2699, 0.4296, 0.6919", \
+            "0.2004, 0.2173, 0.2575, 0.3347, 0.4938, 0.7562", \
+            "0.3369, 0.3571, 0.4057, 0.4888, 0.6482, 0.91", \
+            "0.4509, 0.4731, 0.5296, 0.6218, 0.7843, 1.046" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03133, 0.04232, 0.07743, 0.1735, 0.4006, 0.7842", \
-            "0.03291, 0.04382, 0.07873, 0.1742, 0.401, 0.7842", \
-            "0.04268, 0.05342, 0.08672, 0.1782, 0.4023, 0.7847", \
-            "0.08076, 0.09185, 0.1269, 0.2074, 0.4153, 0.7895", \
-            "0.1211, 0.1325, 0.1725, 0.2543, 0.4474, 0.8078" \
+            "0.0313, 0.04229, 0.0774, 0.1734, 0.4006, 0.7842", \
+            "0.03239, 0.0433, 0.07816, 0.1739, 0.4009, 0.7842", \
+            "0.0392, 0.04992, 0.08374, 0.1766, 0.4018, 0.7846", \
+            "0.0642, 0.07457, 0.107, 0.1909, 0.4073, 0.7869", \
+            "0.08992, 0.09978, 0.1338, 0.2114, 0.4181, 0.7922" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1344, 0.1509, 0.1888, 0.259, 0.3957, 0.6175", \
-            "0.1649, 0.1811, 0.2195, 0.2902, 0.4272, 0.6477", \
-            "0.2322, 0.2495, 0.2906, 0.3634, 0.5006, 0.7209", \
-            "0.4022, 0.4236, 0.4766, 0.5633, 0.708, 0.9294", \
-            "0.5488, 0.573, 0.637, 0.7428, 0.9049, 1.136" \
+            "0.134, 0.1504, 0.1883, 0.2586, 0.3953, 0.617", \
+            "0.1599, 0.176, 0.2142, 0.2846, 0.4215, 0.6419", \
+            "0.2162, 0.233, 0.2731, 0.3449, 0.4819, 0.7023", \
+            "0.3406, 0.36, 0.407, 0.4855, 0.625, 0.8453", \
+            "0.438, 0.4591, 0.5126, 0.5997, 0.7442, 0.9659" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03728, 0.04712, 0.07723, 0.1526, 0.329, 0.6317", \
-            "0.0383, 0.0481, 0.07822, 0.1534, 0.3296, 0.6317", \
-            "0.04708, 0.05661, 0.08586, 0.1586, 0.3321, 0.6326", \
-            "0.08417, 0.09372, 0.1238, 0.1905, 0.3509, 0.6414", \
-            "0.1243, 0.1343, 0.168, 0.2372, 0.3901, 0.6685" \
+            "0.03725, 0.04711, 0.0772, 0.1526, 0.329, 0.6317", \
+            "0.03789, 0.04766, 0.07781, 0.1532, 0.3295, 0.6317", \
+            "0.04418, 0.05369, 0.08307, 0.1564, 0.3306, 0.632", \
+            "0.06833, 0.07721, 0.1055, 0.1734, 0.3399, 0.6364", \
+            "0.09335, 0.1018, 0.1307, 0.1952, 0.3538, 0.6441" \
           );
         }
       }
@@ -147,44 +147,44 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1109, 0.1265, 0.1641, 0.2401, 0.3992, 0.6631", \
-            "0.1474, 0.1634, 0.2015, 0.2772, 0.4366, 0.699", \
-            "0.2217, 0.2395, 0.2816, 0.3598, 0.5189, 0.7811", \
-            "0.4221, 0.4451, 0.5032, 0.5986, 0.7633, 1.025", \
-            "0.6119, 0.6381, 0.7095, 0.8295, 1.014, 1.284" \
+            "0.1103, 0.1259, 0.1635, 0.2393, 0.3986, 0.6628", \
+            "0.1395, 0.1553, 0.1931, 0.2691, 0.4288, 0.6912", \
+            "0.2003, 0.2172, 0.2573, 0.3344, 0.4936, 0.7559", \
+            "0.3371, 0.3572, 0.4058, 0.4888, 0.6483, 0.9101", \
+            "0.4511, 0.4732, 0.5297, 0.622, 0.7845, 1.046" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03119, 0.04212, 0.07722, 0.1734, 0.4005, 0.7842", \
-            "0.03297, 0.04386, 0.0787, 0.1742, 0.401, 0.7842", \
-            "0.04356, 0.05436, 0.08773, 0.1791, 0.4025, 0.7848", \
-            "0.08469, 0.09628, 0.1326, 0.2134, 0.4183, 0.7907", \
-            "0.1284, 0.1407, 0.1834, 0.2687, 0.4591, 0.8143" \
+            "0.03114, 0.04207, 0.07719, 0.1734, 0.4005, 0.7842", \
+            "0.03228, 0.04314, 0.07794, 0.1738, 0.4009, 0.7843", \
+            "0.03922, 0.04983, 0.08363, 0.1766, 0.4019, 0.7846", \
+            "0.06426, 0.07456, 0.107, 0.1909, 0.4074, 0.787", \
+            "0.09, 0.09983, 0.1339, 0.2114, 0.4181, 0.7923" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1366, 0.1531, 0.1911, 0.2614, 0.398, 0.6199", \
-            "0.1666, 0.1828, 0.2214, 0.2922, 0.4293, 0.6499", \
-            "0.236, 0.2535, 0.295, 0.3682, 0.5055, 0.7259", \
-            "0.4179, 0.4398, 0.4948, 0.5844, 0.7316, 0.9537", \
-            "0.58, 0.6052, 0.6725, 0.7847, 0.9541, 1.189" \
+            "0.1361, 0.1526, 0.1906, 0.2609, 0.3976, 0.6194", \
+            "0.1614, 0.1775, 0.2158, 0.2863, 0.4232, 0.6436", \
+            "0.2172, 0.2341, 0.2742, 0.3461, 0.4831, 0.7036", \
+            "0.3412, 0.3606, 0.4076, 0.4861, 0.6257, 0.8461", \
+            "0.4385, 0.4596, 0.5131, 0.6002, 0.7448, 0.9665" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03734, 0.0472, 0.07734, 0.1527, 0.329, 0.6317", \
-            "0.03845, 0.04829, 0.07847, 0.1535, 0.3297, 0.6317", \
-            "0.04783, 0.05741, 0.08673, 0.1592, 0.3325, 0.6327", \
-            "0.08794, 0.09789, 0.1289, 0.196, 0.3551, 0.6434", \
-            "0.1317, 0.1426, 0.1784, 0.2505, 0.403, 0.6775" \
+            "0.0373, 0.04719, 0.0773, 0.1526, 0.329, 0.6317", \
+            "0.03789, 0.04777, 0.07793, 0.1532, 0.3295, 0.6317", \
+            "0.04423, 0.05375, 0.0832, 0.1565, 0.3308, 0.6321", \
+            "0.06834, 0.07724, 0.1055, 0.1732, 0.3401, 0.6366", \
+            "0.09337, 0.1019, 0.1307, 0.1953, 0.3539, 0.6442" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09946, 0.1151, 0.1528, 0.2287, 0.3876, 0.6502", \
-            "0.1513, 0.1675, 0.2059, 0.2819, 0.4412, 0.7035", \
-            "0.273, 0.2919, 0.3359, 0.4141, 0.5718, 0.8338", \
-            "0.5917, 0.6168, 0.6826, 0.7859, 0.9498, 1.21", \
-            "0.857, 0.8863, 0.9709, 1.114, 1.312, 1.579" \
+            "0.1343, 0.1502, 0.1882, 0.2642, 0.4235, 0.6858", \
+            "0.2, 0.2178, 0.2592, 0.3362, 0.4949, 0.7571", \
+            "0.3345, 0.3561, 0.4094, 0.4946, 0.6527, 0.9136", \
+            "0.4418, 0.4654, 0.528, 0.6272, 0.789, 1.05" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03124, 0.0422, 0.07729, 0.1734, 0.4006, 0.7843", \
-            "0.03505, 0.04563, 0.07978, 0.1746, 0.4011, 0.7841", \
-            "0.05321, 0.06345, 0.09415, 0.181, 0.403, 0.7848", \
-            "0.1201, 0.1308, 0.1655, 0.2345, 0.424, 0.7915", \
-            "0.2115, 0.2229, 0.264, 0.3405, 0.4963, 0.8257" \
+            "0.03392, 0.04452, 0.07885, 0.1741, 0.4007, 0.7843", \
+            "0.04656, 0.05661, 0.08784, 0.178, 0.4022, 0.7847", \
+            "0.08169, 0.09168, 0.1228, 0.198, 0.4087, 0.7874", \
+            "0.1156, 0.1252, 0.1593, 0.2293, 0.4236, 0.7937" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1182, 0.1343, 0.1725, 0.2427, 0.3789, 0.5995", \
-            "0.1646, 0.1808, 0.2194, 0.29, 0.4264, 0.6467", \
-            "0.2838, 0.3019, 0.3444, 0.4175, 0.5534, 0.7736", \
-            "0.5633, 0.5869, 0.6474, 0.7421, 0.8878, 1.108", \
-            "0.7394, 0.7671, 0.8444, 0.9717, 1.148, 1.379" \
+            "0.1504, 0.1665, 0.2048, 0.2751, 0.4118, 0.6321", \
+            "0.2169, 0.2341, 0.2749, 0.3467, 0.4836, 0.7039", \
+            "0.3476, 0.3682, 0.4188, 0.4992, 0.6374, 0.8568", \
+            "0.4471, 0.4695, 0.5282, 0.621, 0.765, 0.9846" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03733, 0.04718, 0.07724, 0.1526, 0.329, 0.6316", \
-            "0.03978, 0.04945, 0.07923, 0.154, 0.3299, 0.6318", \
-            "0.05706, 0.06571, 0.09239, 0.1617, 0.3332, 0.633", \
-            "0.1202, 0.1292, 0.1573, 0.2135, 0.3589, 0.6439", \
-            "0.2, 0.2097, 0.2421, 0.3029, 0.4272, 0.683" \
+            "0.03897, 0.04859, 0.07826, 0.1532, 0.3295, 0.6316", \
+            "0.05144, 0.06003, 0.0871, 0.1583, 0.3314, 0.6323", \
+            "0.08841, 0.09651, 0.1221, 0.1818, 0.3425, 0.6373", \
+            "0.1228, 0.1308, 0.158, 0.2142, 0.3609, 0.646" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1235, 0.1399, 0.1776, 0.2535, 0.4127, 0.6767", \
-            "0.1575, 0.1733, 0.211, 0.2868, 0.4465, 0.709", \
-            "0.2087, 0.2243, 0.2619, 0.338, 0.4975, 0.7598", \
-            "0.2981, 0.3137, 0.3513, 0.427, 0.5856, 0.8478", \
-            "0.3053, 0.3212, 0.3593, 0.435, 0.594, 0.8563" \
+            "0.1505, 0.1662, 0.2039, 0.2799, 0.4405, 0.7028", \
+            "0.187, 0.2026, 0.2402, 0.3161, 0.4756, 0.738", \
+            "0.2518, 0.2675, 0.3054, 0.3815, 0.541, 0.8031", \
+            "0.2968, 0.313, 0.3517, 0.4283, 0.5886, 0.8512" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0313, 0.04228, 0.07738, 0.1735, 0.4005, 0.7842", \
-            "0.03134, 0.0423, 0.07766, 0.1737, 0.4009, 0.7842", \
-            "0.03102, 0.04202, 0.0773, 0.1736, 0.4008, 0.7843", \
-            "0.03243, 0.04321, 0.07809, 0.1737, 0.4003, 0.784", \
-            "0.03468, 0.0452, 0.07924, 0.1742, 0.4006, 0.7839" \
+            "0.03116, 0.04225, 0.07736, 0.1736, 0.4007, 0.7841", \
+            "0.03096, 0.04203, 0.07719, 0.1734, 0.4007, 0.7843", \
+            "0.03248, 0.04337, 0.07834, 0.1738, 0.4006, 0.784", \
+            "0.03571, 0.04632, 0.08038, 0.1753, 0.402, 0.7846" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1483, 0.1644, 0.2025, 0.2728, 0.4099, 0.6309", \
-            "0.1783, 0.1944, 0.2327, 0.3031, 0.4397, 0.66", \
-            "0.2324, 0.2482, 0.2862, 0.3561, 0.4926, 0.7129", \
-            "0.365, 0.3809, 0.4188, 0.4888, 0.6241, 0.8443", \
-            "0.4666, 0.4826, 0.5208, 0.5911, 0.7267, 0.947" \
+            "0.1732, 0.1892, 0.2273, 0.2979, 0.4347, 0.655", \
+            "0.2106, 0.2265, 0.2645, 0.3346, 0.4713, 0.6916", \
+            "0.2893, 0.3053, 0.3435, 0.4138, 0.5504, 0.7705", \
+            "0.3567, 0.3729, 0.4116, 0.4823, 0.62, 0.8417" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03731, 0.04721, 0.07732, 0.1526, 0.329, 0.6316", \
-            "0.03732, 0.0473, 0.07739, 0.1531, 0.3296, 0.6315", \
-            "0.03674, 0.04671, 0.077, 0.1527, 0.3294, 0.6317", \
-            "0.03779, 0.04759, 0.07771, 0.1528, 0.3291, 0.6312", \
-            "0.03996, 0.04943, 0.07897, 0.1535, 0.3295, 0.6314" \
+            "0.03712, 0.04702, 0.07732, 0.1529, 0.3294, 0.6316", \
+            "0.03678, 0.04665, 0.077, 0.1526, 0.3289, 0.6314", \
+            "0.03777, 0.04764, 0.07788, 0.1531, 0.3293, 0.6312", \
+            "0.03997, 0.04964, 0.07944, 0.1545, 0.3313, 0.6333" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1235, 0.1399, 0.1776, 0.2535, 0.4127, 0.6767", \
-            "0.1575, 0.1733, 0.211, 0.2868, 0.4465, 0.709", \
-            "0.273, 0.2919, 0.3359, 0.4141, 0.5718, 0.8338", \
-            "0.5917, 0.6168, 0.6826, 0.7859, 0.9498, 1.21", \
-            "0.857, 0.8863, 0.9709, 1.114, 1.312, 1.579" \
+            "0.1505, 0.1662, 0.2039, 0.2799, 0.4405, 0.7028", \
+            "0.2, 0.2178, 0.2592, 0.3362, 0.4949, 0.7571", \
+            "0.3345, 0.3561, 0.4094, 0.4946, 0.6527, 0.9136", \
+            "0.4418, 0.4654, 0.528, 0.6272, 0.789, 1.05" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0313, 0.04228, 0.07738, 0.1735, 0.4006, 0.7843", \
-            "0.03505, 0.04563, 0.07978, 0.1746, 0.4011, 0.7842", \
-            "0.05321, 0.06345, 0.09415, 0.181, 0.403, 0.7848", \
-            "0.1201, 0.1308, 0.1655, 0.2345, 0.424, 0.7915", \
-            "0.2115, 0.2229, 0.264, 0.3405, 0.4963, 0.8257" \
+            "0.03392, 0.04452, 0.07885, 0.1741, 0.4007, 0.7843", \
+            "0.04656, 0.05661, 0.08784, 0.178, 0.4022, 0.7847", \
+            "0.08169, 0.09168, 0.1228, 0.198, 0.4087, 0.7874", \
+            "0.1156, 0.1252, 0.1593, 0.2293, 0.4236, 0.7937" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1483, 0.1644, 0.2025, 0.2728, 0.4099, 0.6309", \
-            "0.1783, 0.1944, 0.2327, 0.3031, 0.4397, 0.66", \
-            "0.2838, 0.3019, 0.3444, 0.4175, 0.5534, 0.7736", \
-            "0.5633, 0.5869, 0.6474, 0.7421, 0.8878, 1.108", \
-            "0.7394, 0.7671, 0.8444, 0.9717, 1.148, 1.379" \
+            "0.1732, 0.1892, 0.2273, 0.2979, 0.4347, 0.655", \
+            "0.2169, 0.2341, 0.2749, 0.3467, 0.4836, 0.7039", \
+            "0.3476, 0.3682, 0.4188, 0.4992, 0.6374, 0.8568", \
+            "0.4471, 0.4695, 0.5282, 0.621, 0.765, 0.9846" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03733, 0.04721, 0.07732, 0.1526, 0.329, 0.6316", \
-            "0.03978, 0.04945, 0.07923, 0.154, 0.3299, 0.6318", \
-            "0.05706, 0.06571, 0.09239, 0.1617, 0.3332, 0.633", \
-            "0.1202, 0.1292, 0.1573, 0.2135, 0.3589, 0.6439", \
-            "0.2, 0.2097, 0.2421, 0.3029, 0.4272, 0.683" \
+            "0.03897, 0.04859, 0.07826, 0.1532, 0.3295, 0.6316", \
+            "0.05144, 0.06003, 0.0871, 0.1583, 0.3314, 0.6323", \
+            "0.08841, 0.09651, 0.1221, 0.1818, 0.3425, 0.6373", \
+            "0.1228, 0.1308, 0.158, 0.2142, 0.3609, 0.646" \
           );
         }
       }
@@ -345,22 +345,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02743, 0.02603, 0.02611, 0.02704, 0.02746, 0.02752", \
-            "0.0278, 0.02612, 0.02591, 0.02666, 0.02738, 0.02765", \
-            "0.03164, 0.0286, 0.027, 0.02704, 0.02763, 0.02792", \
-            "0.05328, 0.04676, 0.03968, 0.03679, 0.0359, 0.03579", \
-            "0.08305, 0.07477, 0.06194, 0.05516, 0.05208, 0.05097" \
+            "0.02742, 0.02602, 0.02611, 0.02705, 0.02746, 0.02749", \
+            "0.02763, 0.02603, 0.02591, 0.02669, 0.02741, 0.02768", \
+            "0.03021, 0.0276, 0.02646, 0.02674, 0.02743, 0.02773", \
+            "0.04373, 0.03824, 0.03362, 0.03203, 0.03182, 0.03197", \
+            "0.06155, 0.05412, 0.04554, 0.04189, 0.04052, 0.04019" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03488, 0.03239, 0.03184, 0.03265, 0.03304, 0.03347", \
-            "0.0351, 0.03239, 0.03166, 0.03242, 0.03317, 0.03345", \
-            "0.03886, 0.03499, 0.03274, 0.03288, 0.03347, 0.03384", \
-            "0.06006, 0.05341, 0.04516, 0.04225, 0.04173, 0.0418", \
-            "0.08955, 0.08146, 0.06735, 0.06019, 0.05772, 0.05705" \
+            "0.03487, 0.03238, 0.03182, 0.03266, 0.03305, 0.03345", \
+            "0.03496, 0.03231, 0.03165, 0.03245, 0.03318, 0.03346", \
+            "0.03761, 0.03406, 0.03228, 0.03262, 0.03326, 0.0336", \
+            "0.05123, 0.04533, 0.03946, 0.03804, 0.03807, 0.0383", \
+            "0.0687, 0.06123, 0.05137, 0.04774, 0.04682, 0.04673" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02503, 0.02365, 0.02377, 0.0247, 0.02516, 0.02513", \
-            "0.02542, 0.02374, 0.02352, 0.02428, 0.02499, 0.02524", \
-            "0.02955, 0.02642, 0.0247, 0.02468, 0.02529, 0.02557", \
-            "0.05317, 0.04655, 0.03892, 0.03569, 0.03462, 0.03444", \
-            "0.08609, 0.07785, 0.06424, 0.05657, 0.05298, 0.05163" \
+            "0.02501, 0.02363, 0.02377, 0.0247, 0.02516, 0.02511", \
+            "0.02521, 0.02362, 0.02352, 0.02429, 0.02504, 0.0253", \
+            "0.02778, 0.02517, 0.02404, 0.02433, 0.025, 0.02531", \
+            "0.04133, 0.03582, 0.0312, 0.02961, 0.0294, 0.02955", \
+            "0.05915, 0.05171, 0.04313, 0.03947, 0.03811, 0.03778" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03729, 0.03481, 0.03422, 0.03504, 0.03548, 0.03607", \
-            "0.03749, 0.03477, 0.03401, 0.03477, 0.03554, 0.03584", \
-            "0.04144, 0.0375, 0.03513, 0.03523, 0.03583, 0.0362", \
-            "0.06447, 0.05776, 0.04898, 0.04569, 0.04504, 0.04507", \
-            "0.09717, 0.08914, 0.07454, 0.06614, 0.06316, 0.0623" \
+            "0.03728, 0.0348, 0.03422, 0.03505, 0.03549, 0.03601", \
+            "0.03731, 0.03466, 0.03399, 0.0348, 0.03558, 0.03586", \
+            "0.03995, 0.03639, 0.0346, 0.03494, 0.0356, 0.03595", \
+            "0.05354, 0.04764, 0.04177, 0.04035, 0.04039, 0.04063", \
+            "0.07101, 0.06355, 0.05368, 0.05005, 0.04914, 0.04905" \
           );
         }
       }
@@ -396,11 +396,11 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02419, 0.02282, 0.02306, 0.02406, 0.02419, 0.02429", \
-            "0.02547, 0.02344, 0.02279, 0.02343, 0.02414, 0.02442", \
-            "0.03756, 0.03333, 0.03003, 0.02898, 0.02913, 0.02938", \
-            "0.09805, 0.09007, 0.07784, 0.07074, 0.067, 0.06551", \
-            "0.1851, 0.1755, 0.1546, 0.1379, 0.128, 0.123" \
+            "0.02419, 0.02282, 0.02306, 0.02406, 0.02419, 0.0243", \
+            "0.0248, 0.02294, 0.02259, 0.02332, 0.02402, 0.02427", \
+            "0.03111, 0.02755, 0.02548, 0.02535, 0.02594, 0.02623", \
+            "0.05702, 0.05018, 0.04303, 0.04026, 0.03951, 0.03942", \
+            "0.08951, 0.08097, 0.0687, 0.06306, 0.06074, 0.05999" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -408,10 +408,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04001, 0.0375, 0.0371, 0.0379, 0.03816, 0.03786", \
-            "0.04091, 0.03796, 0.03687, 0.03755, 0.0383, 0.03856", \
-            "0.05254, 0.04768, 0.04357, 0.04273, 0.04299, 0.04329", \
-            "0.1101, 0.1023, 0.08908, 0.08185, 0.07902, 0.07808", \
-            "0.1903, 0.1812, 0.1608, 0.1442, 0.1363, 0.1329" \
+            "0.04046, 0.03763, 0.0368, 0.03756, 0.03848, 0.03873", \
+            "0.04726, 0.04285, 0.03997, 0.03987, 0.04053, 0.04082", \
+            "0.07434, 0.06714, 0.05804, 0.05517, 0.05464, 0.05462", \
+            "0.107, 0.0985, 0.08439, 0.07805, 0.07607, 0.07551" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03955, 0.03814, 0.03816, 0.03882, 0.03937, 0.03958", \
-            "0.0398, 0.03839, 0.03848, 0.03929, 0.03986, 0.04006", \
-            "0.04253, 0.04115, 0.0412, 0.04197, 0.04267, 0.04287", \
-            "0.05387, 0.05218, 0.05182, 0.05241, 0.0531, 0.05335", \
-            "0.06749, 0.06542, 0.06466, 0.06501, 0.06551, 0.06579" \
+            "0.03955, 0.03814, 0.03816, 0.03879, 0.03937, 0.0397", \
+            "0.03974, 0.03834, 0.03845, 0.03933, 0.03983, 0.04003", \
+            "0.04151, 0.04014, 0.04025, 0.041, 0.04164, 0.04183", \
+            "0.05015, 0.04838, 0.04823, 0.04904, 0.04975, 0.04996", \
+            "0.06214, 0.06007, 0.0593, 0.06, 0.06068, 0.06092" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03244, 0.02994, 0.02939, 0.03021, 0.03073, 0.03084", \
-            "0.03227, 0.02974, 0.02928, 0.03006, 0.03099, 0.03119", \
-            "0.03415, 0.03167, 0.03122, 0.03202, 0.03277, 0.03299", \
-            "0.04472, 0.04197, 0.04106, 0.04166, 0.0423, 0.0426", \
-            "0.05834, 0.05522, 0.05378, 0.05408, 0.0546, 0.05492" \
+            "0.03222, 0.0297, 0.02924, 0.03011, 0.03086, 0.03105", \
+            "0.03344, 0.03095, 0.03052, 0.03135, 0.03211, 0.03231", \
+            "0.04163, 0.03901, 0.03827, 0.03893, 0.0396, 0.03986", \
+            "0.05465, 0.05164, 0.05042, 0.05079, 0.05143, 0.05181" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.03187, 0.03048, 0.03061, 0.03144, 0.03178, 0.03194", \
-            "0.03263, 0.03091, 0.03063, 0.03136, 0.032, 0.03224", \
-            "0.04005, 0.03724, 0.03562, 0.03547, 0.0359, 0.03613", \
-            "0.07596, 0.07112, 0.06483, 0.06157, 0.06005, 0.05943", \
-            "0.1263, 0.1205, 0.1096, 0.1015, 0.09676, 0.09437" \
+            "0.03187, 0.03048, 0.03061, 0.03142, 0.03178, 0.032", \
+            "0.03227, 0.03064, 0.03052, 0.03133, 0.03193, 0.03215", \
+            "0.03631, 0.03384, 0.03286, 0.03317, 0.03379, 0.03403", \
+            "0.05359, 0.04928, 0.04563, 0.04465, 0.04463, 0.04469", \
+            "0.07582, 0.07052, 0.064, 0.06153, 0.06071, 0.06046" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03622, 0.03372, 0.03325, 0.03406, 0.03445, 0.03435", \
-            "0.03659, 0.03385, 0.03307, 0.0338, 0.03465, 0.03488", \
-            "0.04334, 0.03967, 0.03739, 0.03738, 0.03788, 0.03814", \
-            "0.07743, 0.07211, 0.06507, 0.06176, 0.06066, 0.06034", \
-            "0.1243, 0.1182, 0.1073, 0.09916, 0.09545, 0.09392" \
+            "0.03634, 0.03367, 0.03302, 0.03383, 0.03467, 0.03489", \
+            "0.04035, 0.0369, 0.03524, 0.03561, 0.03632, 0.03657", \
+            "0.05798, 0.05308, 0.04815, 0.04705, 0.04712, 0.04724", \
+            "0.08085, 0.07507, 0.06741, 0.06442, 0.06375, 0.06366" \
           );
         }
       }

@@ -98,11 +98,11 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1601, 0.1839, 0.2399, 0.3568, 0.6072, 1.021", \
-            "0.2037, 0.2276, 0.2838, 0.4002, 0.6501, 1.064", \
-            "0.2994, 0.3256, 0.3852, 0.5038, 0.7536, 1.167", \
-            "0.5495, 0.5842, 0.6618, 0.7907, 1.04, 1.452", \
-            "0.7812, 0.8217, 0.919, 1.069, 1.325, 1.736" \
+            "0.1601, 0.1838, 0.2399, 0.3567, 0.6072, 1.021", \
+            "0.1951, 0.219, 0.2752, 0.392, 0.6413, 1.055", \
+            "0.2771, 0.3025, 0.3606, 0.478, 0.7274, 1.141", \
+            "0.4741, 0.5053, 0.5742, 0.6966, 0.9458, 1.358", \
+            "0.6381, 0.6739, 0.7553, 0.8862, 1.136, 1.547" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -110,10 +110,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04485, 0.06092, 0.1146, 0.2661, 0.6225, 1.221", \
-            "0.04605, 0.06208, 0.1157, 0.2664, 0.6225, 1.221", \
-            "0.05515, 0.07085, 0.1221, 0.2695, 0.6233, 1.222", \
-            "0.0987, 0.1153, 0.1632, 0.2925, 0.631, 1.224", \
-            "0.1465, 0.1643, 0.2175, 0.3353, 0.6503, 1.232" \
+            "0.04558, 0.06158, 0.1153, 0.2663, 0.6224, 1.221", \
+            "0.05213, 0.06783, 0.1194, 0.2684, 0.6229, 1.222", \
+            "0.08124, 0.09682, 0.1441, 0.2808, 0.6274, 1.223", \
+            "0.1129, 0.1288, 0.1759, 0.3002, 0.6348, 1.227" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -121,10 +121,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2023, 0.23, 0.2872, 0.3924, 0.5978, 0.9281", \
-            "0.2412, 0.2668, 0.3244, 0.43, 0.6339, 0.9646", \
-            "0.3268, 0.3535, 0.4133, 0.5208, 0.726, 1.057", \
-            "0.5617, 0.5947, 0.6691, 0.7887, 0.9983, 1.329", \
-            "0.7695, 0.8078, 0.8988, 1.039, 1.26, 1.593" \
+            "0.2349, 0.2604, 0.3179, 0.4231, 0.6276, 0.9583", \
+            "0.3099, 0.3361, 0.3949, 0.501, 0.7054, 1.036", \
+            "0.4946, 0.5249, 0.5927, 0.7057, 0.9126, 1.243", \
+            "0.6435, 0.6776, 0.7554, 0.8777, 1.088, 1.418" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -132,10 +132,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05648, 0.07131, 0.1152, 0.2255, 0.4833, 0.925", \
-            "0.05701, 0.07184, 0.1159, 0.2263, 0.4836, 0.9251", \
-            "0.06373, 0.07821, 0.1211, 0.2296, 0.4847, 0.9255", \
-            "0.1046, 0.119, 0.1601, 0.2586, 0.5, 0.9319", \
-            "0.1522, 0.1672, 0.2116, 0.3046, 0.5295, 0.9468" \
+            "0.05668, 0.07149, 0.1156, 0.2261, 0.4836, 0.9251", \
+            "0.06138, 0.07587, 0.1189, 0.2279, 0.4842, 0.9252", \
+            "0.08893, 0.1027, 0.1433, 0.245, 0.4929, 0.929", \
+            "0.1202, 0.1337, 0.1737, 0.2683, 0.5058, 0.9355" \
           );
         }
       }
@@ -147,11 +147,11 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.1581, 0.1816, 0.2374, 0.3541, 0.6045, 1.018", \
-            "0.2031, 0.227, 0.283, 0.3994, 0.6497, 1.063", \
-            "0.3031, 0.3296, 0.3895, 0.5085, 0.7584, 1.172", \
-            "0.567, 0.6028, 0.6837, 0.8157, 1.066, 1.478", \
-            "0.8177, 0.8597, 0.9623, 1.121, 1.381, 1.792" \
+            "0.158, 0.1816, 0.2374, 0.3541, 0.6044, 1.018", \
+            "0.1941, 0.2177, 0.2737, 0.3904, 0.6398, 1.053", \
+            "0.2767, 0.302, 0.36, 0.4773, 0.7267, 1.14", \
+            "0.4742, 0.5054, 0.5743, 0.6967, 0.9458, 1.358", \
+            "0.6384, 0.6741, 0.7555, 0.8864, 1.136, 1.548" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -159,32 +159,32 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04451, 0.06051, 0.1142, 0.266, 0.6224, 1.221", \
-            "0.04599, 0.06194, 0.1156, 0.2665, 0.6225, 1.221", \
-            "0.0561, 0.07184, 0.1229, 0.27, 0.6235, 1.222", \
-            "0.1033, 0.1206, 0.1698, 0.2976, 0.6328, 1.225", \
-            "0.1552, 0.174, 0.2308, 0.3493, 0.6578, 1.235" \
+            "0.04526, 0.0612, 0.115, 0.2663, 0.6224, 1.221", \
+            "0.05197, 0.06757, 0.1193, 0.2684, 0.6229, 1.222", \
+            "0.08124, 0.09685, 0.1441, 0.2808, 0.6275, 1.224", \
+            "0.1129, 0.1289, 0.176, 0.3002, 0.6348, 1.227" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.2057, 0.2334, 0.2907, 0.3959, 0.6012, 0.9317", \
-            "0.2438, 0.2694, 0.3273, 0.4329, 0.6369, 0.9677", \
-            "0.3307, 0.3576, 0.418, 0.5258, 0.731, 1.062", \
-            "0.5789, 0.6128, 0.6896, 0.8118, 1.023, 1.353", \
-            "0.8053, 0.845, 0.9407, 1.087, 1.314, 1.649" \
+            "0.2057, 0.2333, 0.2907, 0.3959, 0.6012, 0.9317", \
+            "0.2374, 0.2629, 0.3206, 0.4259, 0.6303, 0.961", \
+            "0.3117, 0.3379, 0.3968, 0.5031, 0.7075, 1.038", \
+            "0.4956, 0.526, 0.5938, 0.707, 0.914, 1.245", \
+            "0.6445, 0.6785, 0.7563, 0.8787, 1.089, 1.42" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.05656, 0.07145, 0.1154, 0.2256, 0.4834, 0.9248", \
-            "0.05716, 0.07209, 0.1161, 0.2263, 0.4837, 0.9251", \
-            "0.06445, 0.07903, 0.1219, 0.2302, 0.4851, 0.9256", \
-            "0.1087, 0.1236, 0.1655, 0.2635, 0.5025, 0.9331", \
-            "0.1607, 0.1766, 0.2236, 0.3182, 0.5394, 0.9522" \
+            "0.05656, 0.07144, 0.1154, 0.2256, 0.4834, 0.9248", \
+            "0.05677, 0.07157, 0.1156, 0.226, 0.4836, 0.9251", \
+            "0.06147, 0.07597, 0.1192, 0.2282, 0.4843, 0.9252", \
+            "0.08898, 0.1028, 0.1435, 0.2452, 0.4931, 0.9292", \
+            "0.1202, 0.1337, 0.1738, 0.2685, 0.506, 0.9358" \
           );
         }
       }
@@ -199,10 +199,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1401, 0.1637, 0.2196, 0.3362, 0.5857, 0.9994", \
-            "0.197, 0.2212, 0.2776, 0.3942, 0.6443, 1.058", \
-            "0.3419, 0.3701, 0.4317, 0.5494, 0.7987, 1.212", \
-            "0.7458, 0.7855, 0.8765, 1.013, 1.261, 1.671", \
-            "1.117, 1.165, 1.286, 1.466, 1.728, 2.136" \
+            "0.1822, 0.2061, 0.2623, 0.3789, 0.6283, 1.042", \
+            "0.2689, 0.2955, 0.3546, 0.4718, 0.7208, 1.134", \
+            "0.4549, 0.4893, 0.5649, 0.6881, 0.9356, 1.348", \
+            "0.6011, 0.6401, 0.7315, 0.8684, 1.115, 1.525" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -210,10 +210,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04456, 0.06057, 0.1143, 0.266, 0.6224, 1.221", \
-            "0.04754, 0.06332, 0.1161, 0.2669, 0.6225, 1.221", \
-            "0.06559, 0.0805, 0.1279, 0.2713, 0.6237, 1.222", \
-            "0.1371, 0.154, 0.1992, 0.31, 0.6346, 1.225", \
-            "0.2293, 0.2473, 0.3013, 0.3981, 0.6719, 1.236" \
+            "0.04656, 0.06221, 0.1154, 0.2665, 0.6226, 1.221", \
+            "0.0595, 0.07416, 0.1228, 0.2692, 0.6232, 1.222", \
+            "0.1027, 0.1182, 0.161, 0.2867, 0.6285, 1.224", \
+            "0.1436, 0.1597, 0.2058, 0.3151, 0.6377, 1.228" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -221,10 +221,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1768, 0.2033, 0.2609, 0.3658, 0.57, 0.9006", \
-            "0.2249, 0.2505, 0.3085, 0.414, 0.6176, 0.9481", \
-            "0.3659, 0.3934, 0.4544, 0.5614, 0.7657, 1.096", \
-            "0.7638, 0.8008, 0.8852, 1.01, 1.219, 1.549", \
-            "1.065, 1.109, 1.219, 1.381, 1.609, 1.939" \
+            "0.2138, 0.2393, 0.2969, 0.4019, 0.6061, 0.9366", \
+            "0.3012, 0.3279, 0.3873, 0.4935, 0.6977, 1.028", \
+            "0.4915, 0.5243, 0.5971, 0.7113, 0.9169, 1.247", \
+            "0.6348, 0.6716, 0.7581, 0.8857, 1.094, 1.422" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -232,10 +232,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05652, 0.07132, 0.1152, 0.2255, 0.4832, 0.9248", \
-            "0.05781, 0.07265, 0.1164, 0.2264, 0.4837, 0.9251", \
-            "0.07245, 0.08594, 0.1263, 0.2322, 0.4858, 0.9256", \
-            "0.1443, 0.1576, 0.1936, 0.2766, 0.5061, 0.9343", \
-            "0.2293, 0.244, 0.286, 0.3599, 0.552, 0.9535" \
+            "0.05719, 0.07193, 0.1158, 0.2257, 0.4836, 0.9251", \
+            "0.06761, 0.08111, 0.1221, 0.2293, 0.4848, 0.9253", \
+            "0.1143, 0.1267, 0.1617, 0.2536, 0.4956, 0.9306", \
+            "0.158, 0.1706, 0.2073, 0.2873, 0.5116, 0.9377" \
           );
         }
       }
@@ -250,10 +250,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1662, 0.2034, 0.2594, 0.376, 0.626, 1.04", \
-            "0.2212, 0.245, 0.3009, 0.4177, 0.6679, 1.081", \
-            "0.3033, 0.327, 0.3828, 0.4991, 0.7488, 1.162", \
-            "0.4501, 0.474, 0.5299, 0.646, 0.895, 1.308", \
-            "0.5444, 0.5686, 0.6249, 0.7413, 0.9904, 1.404" \
+            "0.2153, 0.2391, 0.2952, 0.4125, 0.662, 1.075", \
+            "0.2718, 0.2955, 0.3515, 0.4683, 0.7179, 1.131", \
+            "0.3733, 0.3972, 0.4534, 0.5701, 0.8195, 1.233", \
+            "0.4482, 0.4727, 0.5295, 0.6464, 0.8961, 1.309" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -261,10 +261,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04481, 0.0609, 0.1146, 0.2661, 0.6224, 1.221", \
-            "0.04498, 0.0611, 0.1147, 0.2665, 0.6225, 1.221", \
-            "0.04471, 0.06087, 0.1149, 0.2666, 0.6226, 1.221", \
-            "0.04587, 0.06173, 0.1153, 0.2661, 0.6222, 1.221", \
-            "0.04853, 0.06394, 0.1163, 0.2664, 0.6223, 1.221" \
+            "0.04495, 0.06104, 0.115, 0.2663, 0.6225, 1.221", \
+            "0.04466, 0.06077, 0.1147, 0.2661, 0.6225, 1.221", \
+            "0.04571, 0.06176, 0.1153, 0.2663, 0.6221, 1.221", \
+            "0.04867, 0.06431, 0.1169, 0.267, 0.6225, 1.221" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -272,10 +272,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2245, 0.25, 0.3073, 0.4125, 0.6175, 0.9507", \
-            "0.2625, 0.288, 0.3456, 0.4512, 0.6555, 0.986", \
-            "0.3351, 0.3604, 0.4177, 0.5225, 0.7267, 1.057", \
-            "0.5128, 0.5381, 0.5953, 0.6999, 0.9032, 1.233", \
-            "0.6746, 0.7, 0.7574, 0.8622, 1.066, 1.396" \
+            "0.258, 0.2835, 0.3411, 0.4464, 0.6505, 0.9811", \
+            "0.3119, 0.3372, 0.3946, 0.4996, 0.7035, 1.034", \
+            "0.4216, 0.447, 0.5044, 0.6095, 0.8132, 1.143", \
+            "0.5133, 0.5389, 0.5967, 0.702, 0.9061, 1.237" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -283,10 +283,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05654, 0.07142, 0.1153, 0.2256, 0.4833, 0.925", \
-            "0.05676, 0.07158, 0.1156, 0.2262, 0.4834, 0.925", \
-            "0.05611, 0.07107, 0.1152, 0.2259, 0.4837, 0.925", \
-            "0.05644, 0.07127, 0.1154, 0.2252, 0.4828, 0.9246", \
-            "0.05826, 0.0728, 0.1162, 0.2259, 0.4831, 0.9243" \
+            "0.05658, 0.07143, 0.1156, 0.2261, 0.4834, 0.9251", \
+            "0.05601, 0.07097, 0.1151, 0.2256, 0.4832, 0.925", \
+            "0.05643, 0.0714, 0.1154, 0.2257, 0.4827, 0.9241", \
+            "0.05781, 0.07264, 0.1166, 0.2265, 0.4836, 0.9246" \
           );
         }
       }
@@ -299,10 +299,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1662, 0.2034, 0.2594, 0.376, 0.626, 1.04", \
-            "0.2212, 0.245, 0.3009, 0.4177, 0.6679, 1.081", \
-            "0.3419, 0.3701, 0.4317, 0.5494, 0.7987, 1.212", \
-            "0.7458, 0.7855, 0.8765, 1.013, 1.261, 1.671", \
-            "1.117, 1.165, 1.286, 1.466, 1.728, 2.136" \
+            "0.2153, 0.2391, 0.2952, 0.4125, 0.662, 1.075", \
+            "0.2718, 0.2955, 0.3546, 0.4718, 0.7208, 1.134", \
+            "0.4549, 0.4893, 0.5649, 0.6881, 0.9356, 1.348", \
+            "0.6011, 0.6401, 0.7315, 0.8684, 1.115, 1.525" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -310,10 +310,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04481, 0.0609, 0.1146, 0.2661, 0.6224, 1.221", \
-            "0.04754, 0.06332, 0.1161, 0.2669, 0.6225, 1.221", \
-            "0.06559, 0.0805, 0.1279, 0.2713, 0.6237, 1.222", \
-            "0.1371, 0.154, 0.1992, 0.31, 0.6346, 1.225", \
-            "0.2293, 0.2473, 0.3013, 0.3981, 0.6719, 1.236" \
+            "0.04656, 0.06221, 0.1154, 0.2665, 0.6226, 1.221", \
+            "0.0595, 0.07416, 0.1228, 0.2692, 0.6232, 1.222", \
+            "0.1027, 0.1182, 0.161, 0.2867, 0.6285, 1.224", \
+            "0.1436, 0.1597, 0.2058, 0.3151, 0.6377, 1.228" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -321,10 +321,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.2245, 0.25, 0.3073, 0.4125, 0.6175, 0.9507", \
-            "0.2625, 0.288, 0.3456, 0.4512, 0.6555, 0.986", \
-            "0.3659, 0.3934, 0.4544, 0.5614, 0.7657, 1.096", \
-            "0.7638, 0.8008, 0.8852, 1.01, 1.219, 1.549", \
-            "1.065, 1.109, 1.219, 1.381, 1.609, 1.939" \
+            "0.258, 0.2835, 0.3411, 0.4464, 0.6505, 0.9811", \
+            "0.3119, 0.3372, 0.3946, 0.4996, 0.7035, 1.034", \
+            "0.4915, 0.5243, 0.5971, 0.7113, 0.9169, 1.247", \
+            "0.6348, 0.6716, 0.7581, 0.8857, 1.094, 1.422" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -332,10 +332,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05654, 0.07142, 0.1153, 0.2256, 0.4833, 0.925", \
-            "0.05781, 0.07265, 0.1164, 0.2264, 0.4837, 0.9251", \
-            "0.07245, 0.08594, 0.1263, 0.2322, 0.4858, 0.9256", \
-            "0.1443, 0.1576, 0.1936, 0.2766, 0.5061, 0.9343", \
-            "0.2293, 0.244, 0.286, 0.3599, 0.552, 0.9535" \
+            "0.05719, 0.07193, 0.1158, 0.2261, 0.4836, 0.9251", \
+            "0.06761, 0.08111, 0.1221, 0.2293, 0.4848, 0.9253", \
+            "0.1143, 0.1267, 0.1617, 0.2536, 0.4956, 0.9306", \
+            "0.158, 0.1706, 0.2073, 0.2873, 0.5116, 0.9377" \
           );
         }
       }
@@ -346,21 +346,21 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0202, 0.02006, 0.02067, 0.02155, 0.02195, 0.02205", \
-            "0.02018, 0.01991, 0.02044, 0.02129, 0.02184, 0.02204", \
-            "0.02094, 0.02019, 0.02027, 0.0209, 0.02147, 0.02175", \
-            "0.02726, 0.02437, 0.02266, 0.02236, 0.02265, 0.02299", \
-            "0.03715, 0.03245, 0.0283, 0.02687, 0.02658, 0.02672" \
+            "0.02014, 0.0199, 0.02047, 0.02133, 0.02189, 0.02208", \
+            "0.02063, 0.02004, 0.02024, 0.02094, 0.0215, 0.02178", \
+            "0.02453, 0.02242, 0.02147, 0.02154, 0.02198, 0.02234", \
+            "0.03054, 0.02692, 0.02456, 0.02393, 0.02404, 0.02432" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02549, 0.02473, 0.02509, 0.02592, 0.0263, 0.02659", \
-            "0.02552, 0.02456, 0.02494, 0.02579, 0.02633, 0.02659", \
-            "0.02626, 0.02489, 0.02481, 0.02553, 0.02613, 0.02645", \
-            "0.03263, 0.02938, 0.0272, 0.02696, 0.02736, 0.02773", \
-            "0.04255, 0.03776, 0.0329, 0.03136, 0.03128, 0.03151" \
+            "0.02549, 0.02473, 0.02509, 0.02593, 0.02629, 0.02658", \
+            "0.02549, 0.02455, 0.02495, 0.0258, 0.02637, 0.02661", \
+            "0.02598, 0.02475, 0.02479, 0.02555, 0.02613, 0.02644", \
+            "0.03014, 0.0275, 0.02609, 0.02626, 0.02678, 0.02714", \
+            "0.03636, 0.0324, 0.02928, 0.02871, 0.02896, 0.02928" \
           );
         }
       }
@@ -370,22 +370,22 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01835, 0.01823, 0.01885, 0.01975, 0.02017, 0.02022", \
-            "0.01833, 0.01807, 0.01861, 0.01945, 0.02003, 0.02022", \
-            "0.01914, 0.01835, 0.0184, 0.01902, 0.01958, 0.01988", \
-            "0.02607, 0.02301, 0.02109, 0.02069, 0.02094, 0.02127", \
-            "0.03703, 0.03218, 0.02755, 0.02588, 0.02548, 0.02558" \
+            "0.01835, 0.01823, 0.01885, 0.01975, 0.02018, 0.02024", \
+            "0.01827, 0.01804, 0.01864, 0.01947, 0.02006, 0.02025", \
+            "0.01874, 0.01815, 0.01836, 0.01908, 0.01963, 0.01991", \
+            "0.02264, 0.02053, 0.01958, 0.01965, 0.0201, 0.02046", \
+            "0.02866, 0.02503, 0.02266, 0.02204, 0.02215, 0.02244" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02735, 0.02661, 0.02696, 0.02781, 0.02823, 0.02851", \
-            "0.02738, 0.0264, 0.02678, 0.02764, 0.02822, 0.02847", \
-            "0.02814, 0.02672, 0.02662, 0.02735, 0.02795, 0.02828", \
-            "0.03504, 0.03167, 0.02927, 0.02892, 0.02931, 0.02967", \
-            "0.04603, 0.04114, 0.03581, 0.03399, 0.0338, 0.03402" \
+            "0.02735, 0.02661, 0.02695, 0.02782, 0.0282, 0.0285", \
+            "0.02733, 0.02638, 0.02678, 0.02765, 0.02823, 0.02848", \
+            "0.0278, 0.02655, 0.0266, 0.02737, 0.02796, 0.02828", \
+            "0.03194, 0.0293, 0.02788, 0.02806, 0.02859, 0.02896", \
+            "0.03815, 0.0342, 0.03107, 0.0305, 0.03076, 0.03109" \
           );
         }
       }
@@ -397,21 +397,21 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01791, 0.01782, 0.01862, 0.01946, 0.01957, 0.01965", \
-            "0.01765, 0.01727, 0.01771, 0.01854, 0.01937, 0.01958", \
-            "0.02036, 0.01904, 0.01852, 0.01888, 0.01945, 0.0198", \
-            "0.04002, 0.03578, 0.03196, 0.0303, 0.02986, 0.02996", \
-            "0.06999, 0.06385, 0.05551, 0.05119, 0.0491, 0.04839" \
+            "0.01751, 0.01721, 0.01776, 0.01859, 0.01948, 0.01968", \
+            "0.01893, 0.01795, 0.01788, 0.0185, 0.01906, 0.01935", \
+            "0.02755, 0.02441, 0.02257, 0.0223, 0.0226, 0.02292", \
+            "0.03902, 0.03428, 0.03035, 0.02916, 0.029, 0.02919" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02985, 0.02904, 0.02957, 0.03043, 0.03061, 0.03057", \
-            "0.02954, 0.02853, 0.02889, 0.02968, 0.03041, 0.03063", \
-            "0.03213, 0.03027, 0.02957, 0.03007, 0.03068, 0.03102", \
-            "0.05174, 0.04723, 0.04267, 0.04096, 0.04071, 0.04089", \
-            "0.0804, 0.07439, 0.06553, 0.06101, 0.05935, 0.05894" \
+            "0.02985, 0.02905, 0.02957, 0.03043, 0.03061, 0.03057", \
+            "0.0294, 0.02849, 0.02893, 0.02966, 0.03055, 0.03075", \
+            "0.03103, 0.02944, 0.02919, 0.02986, 0.03043, 0.03073", \
+            "0.04061, 0.03689, 0.03426, 0.03391, 0.03427, 0.03458", \
+            "0.05275, 0.04764, 0.04249, 0.04097, 0.0409, 0.04109" \
           );
         }
       }
@@ -422,11 +422,11 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02996, 0.02977, 0.03032, 0.03095, 0.03142, 0.03182", \
-            "0.02985, 0.02967, 0.03025, 0.03094, 0.0313, 0.0315", \
-            "0.0305, 0.03032, 0.03089, 0.03165, 0.03212, 0.03233", \
-            "0.03458, 0.03429, 0.0347, 0.03541, 0.03593, 0.03616", \
-            "0.03971, 0.03923, 0.03943, 0.04006, 0.0406, 0.04089" \
+            "0.02996, 0.02977, 0.03031, 0.03095, 0.03142, 0.03182", \
+            "0.02984, 0.02966, 0.03024, 0.0309, 0.03133, 0.03155", \
+            "0.03033, 0.03016, 0.03075, 0.03154, 0.03204, 0.03221", \
+            "0.03296, 0.03264, 0.03316, 0.03395, 0.03446, 0.03466", \
+            "0.03686, 0.03645, 0.03668, 0.03747, 0.03806, 0.03831" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -434,10 +434,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02384, 0.02309, 0.02348, 0.02423, 0.02476, 0.02496", \
-            "0.02358, 0.02267, 0.02312, 0.02389, 0.02453, 0.02473", \
-            "0.02372, 0.02288, 0.02332, 0.02415, 0.02459, 0.02479", \
-            "0.02704, 0.02613, 0.0264, 0.02718, 0.02772, 0.02796", \
-            "0.03204, 0.03094, 0.03096, 0.03164, 0.03221, 0.0325" \
+            "0.02357, 0.02266, 0.02312, 0.02388, 0.0245, 0.0247", \
+            "0.02364, 0.0228, 0.02325, 0.02404, 0.0245, 0.0247", \
+            "0.02586, 0.02499, 0.02534, 0.02613, 0.02662, 0.02684", \
+            "0.0297, 0.0287, 0.02891, 0.02964, 0.03017, 0.03043" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02394, 0.02379, 0.02447, 0.02521, 0.02549, 0.02574", \
-            "0.02375, 0.02347, 0.02398, 0.02474, 0.02533, 0.02554", \
-            "0.02543, 0.02468, 0.02471, 0.02526, 0.02579, 0.02606", \
-            "0.0373, 0.03504, 0.03333, 0.03286, 0.0329, 0.03306", \
-            "0.05485, 0.05154, 0.04747, 0.04563, 0.04485, 0.04464" \
+            "0.02394, 0.02379, 0.02446, 0.02521, 0.02549, 0.02574", \
+            "0.02367, 0.02343, 0.024, 0.02475, 0.02541, 0.02561", \
+            "0.02463, 0.02406, 0.02432, 0.02502, 0.02555, 0.02578", \
+            "0.03026, 0.02853, 0.02787, 0.02812, 0.02853, 0.02879", \
+            "0.03794, 0.03536, 0.03351, 0.03331, 0.03353, 0.03375" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -459,10 +459,10 @@ library (flintmux_mux2ti_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02684, 0.02607, 0.02653, 0.02733, 0.02769, 0.02776", \
-            "0.02656, 0.0256, 0.026, 0.02679, 0.02747, 0.02768", \
-            "0.02792, 0.02658, 0.02644, 0.02711, 0.02763, 0.0279", \
-            "0.03939, 0.03668, 0.03453, 0.03407, 0.03421, 0.03443", \
-            "0.05622, 0.05267, 0.04825, 0.04633, 0.04578, 0.04572" \
+            "0.02648, 0.02557, 0.02602, 0.02677, 0.02752, 0.02772", \
+            "0.02733, 0.02612, 0.02622, 0.02695, 0.02747, 0.02772", \
+            "0.03324, 0.03094, 0.0298, 0.03002, 0.03045, 0.03071", \
+            "0.04123, 0.03817, 0.0357, 0.0353, 0.03554, 0.03576" \
           );
         }
       }

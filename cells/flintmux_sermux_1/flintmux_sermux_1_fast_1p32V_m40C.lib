@@ -105,10 +105,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1328, 0.1407, 0.1622, 0.2085, 0.3071, 0.4707", \
-            "0.1679, 0.1759, 0.1975, 0.244, 0.3432, 0.508", \
-            "0.2398, 0.2478, 0.2694, 0.3159, 0.4148, 0.5792", \
-            "0.4256, 0.4337, 0.4554, 0.5018, 0.6006, 0.765", \
-            "0.5908, 0.5992, 0.6211, 0.6676, 0.7663, 0.9295" \
+            "0.1659, 0.1739, 0.1955, 0.242, 0.3411, 0.5068", \
+            "0.2131, 0.2211, 0.2427, 0.2892, 0.3885, 0.5543", \
+            "0.3061, 0.3141, 0.3358, 0.3823, 0.4814, 0.6459", \
+            "0.3801, 0.3882, 0.4099, 0.4563, 0.5554, 0.7194" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -116,10 +116,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0197, 0.02577, 0.04721, 0.1072, 0.248, 0.4855", \
-            "0.01971, 0.02586, 0.04734, 0.1073, 0.2484, 0.4859", \
-            "0.01992, 0.02606, 0.04749, 0.1075, 0.2484, 0.4859", \
-            "0.02074, 0.02679, 0.04795, 0.1075, 0.2484, 0.4858", \
-            "0.02214, 0.02804, 0.04875, 0.1079, 0.2484, 0.4857" \
+            "0.0197, 0.02584, 0.04725, 0.1074, 0.2484, 0.4859", \
+            "0.01983, 0.02595, 0.0474, 0.1074, 0.2484, 0.4859", \
+            "0.02023, 0.02632, 0.04767, 0.1075, 0.2484, 0.4858", \
+            "0.02064, 0.02663, 0.0478, 0.1075, 0.2483, 0.4859" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -127,10 +127,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1325, 0.1399, 0.1586, 0.1942, 0.2631, 0.3745", \
-            "0.1679, 0.1752, 0.1941, 0.2298, 0.2993, 0.4109", \
-            "0.2396, 0.2469, 0.2657, 0.3014, 0.3706, 0.4818", \
-            "0.4217, 0.429, 0.4478, 0.4835, 0.5527, 0.6648", \
-            "0.5819, 0.5891, 0.6077, 0.6433, 0.7124, 0.8232" \
+            "0.1659, 0.1733, 0.1921, 0.2278, 0.2973, 0.4103", \
+            "0.2131, 0.2205, 0.2393, 0.275, 0.3445, 0.4584", \
+            "0.305, 0.3123, 0.3312, 0.3669, 0.4361, 0.548", \
+            "0.377, 0.3843, 0.4032, 0.4389, 0.5082, 0.6193" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -138,10 +138,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01909, 0.02397, 0.03938, 0.07768, 0.1657, 0.3167", \
-            "0.01909, 0.024, 0.03948, 0.07787, 0.166, 0.3167", \
-            "0.0191, 0.02402, 0.03949, 0.07784, 0.166, 0.3171", \
-            "0.01903, 0.02395, 0.03946, 0.078, 0.1662, 0.3168", \
-            "0.0188, 0.02368, 0.03922, 0.07777, 0.1662, 0.3172" \
+            "0.01909, 0.02401, 0.03945, 0.07778, 0.166, 0.3167", \
+            "0.01909, 0.02402, 0.03939, 0.07782, 0.1657, 0.3166", \
+            "0.01914, 0.02406, 0.03945, 0.07786, 0.1658, 0.3171", \
+            "0.01907, 0.024, 0.03951, 0.07791, 0.166, 0.3172" \
           );
         }
       }
@@ -154,10 +154,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1325, 0.1402, 0.1613, 0.2072, 0.3057, 0.4698", \
-            "0.166, 0.1737, 0.1948, 0.2409, 0.3406, 0.5076", \
-            "0.2335, 0.2412, 0.2623, 0.3083, 0.4071, 0.5727", \
-            "0.3814, 0.3891, 0.4101, 0.4562, 0.5549, 0.7188", \
-            "0.4206, 0.4282, 0.4493, 0.4952, 0.594, 0.7586" \
+            "0.1645, 0.1723, 0.1934, 0.2395, 0.3393, 0.5066", \
+            "0.2099, 0.2176, 0.2387, 0.2848, 0.3842, 0.5508", \
+            "0.2873, 0.295, 0.3161, 0.3621, 0.4611, 0.6268", \
+            "0.3385, 0.3462, 0.3673, 0.4133, 0.5123, 0.6775" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -165,10 +165,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01833, 0.02442, 0.04615, 0.1067, 0.248, 0.4855", \
-            "0.01834, 0.02447, 0.0462, 0.1068, 0.2482, 0.4858", \
-            "0.01831, 0.02447, 0.04621, 0.1068, 0.2482, 0.4858", \
-            "0.01835, 0.0245, 0.04625, 0.1068, 0.2482, 0.4856", \
-            "0.01832, 0.0245, 0.04624, 0.1067, 0.2482, 0.4858" \
+            "0.0183, 0.02446, 0.04618, 0.1068, 0.2481, 0.4857", \
+            "0.01832, 0.02444, 0.0462, 0.1067, 0.2482, 0.4858", \
+            "0.01835, 0.02449, 0.04617, 0.1068, 0.2482, 0.4859", \
+            "0.01831, 0.02451, 0.04626, 0.1067, 0.2481, 0.4858" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -176,10 +176,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1363, 0.1438, 0.1627, 0.1984, 0.2671, 0.3787", \
-            "0.1697, 0.1772, 0.1962, 0.2319, 0.3018, 0.4154", \
-            "0.2373, 0.2448, 0.2638, 0.2996, 0.3686, 0.4807", \
-            "0.3872, 0.3947, 0.4138, 0.4497, 0.5187, 0.6302", \
-            "0.4298, 0.4375, 0.4567, 0.4927, 0.5618, 0.6735" \
+            "0.1683, 0.1757, 0.1947, 0.2306, 0.3003, 0.4146", \
+            "0.2136, 0.2211, 0.2401, 0.2759, 0.3454, 0.4588", \
+            "0.2916, 0.2991, 0.3182, 0.354, 0.4232, 0.5354", \
+            "0.3439, 0.3514, 0.3705, 0.4064, 0.4755, 0.5876" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -187,10 +187,10 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01984, 0.02465, 0.03985, 0.07789, 0.1658, 0.3167", \
-            "0.01985, 0.0247, 0.03996, 0.07812, 0.166, 0.317", \
-            "0.02, 0.02487, 0.04011, 0.07819, 0.1661, 0.3169", \
-            "0.02047, 0.02532, 0.04046, 0.07826, 0.166, 0.3172", \
-            "0.02153, 0.02628, 0.04114, 0.07861, 0.1664, 0.3173" \
+            "0.01985, 0.0247, 0.03994, 0.07797, 0.1661, 0.3171", \
+            "0.01994, 0.02479, 0.04005, 0.07806, 0.1662, 0.3171", \
+            "0.02018, 0.02503, 0.04024, 0.07816, 0.1662, 0.317", \
+            "0.02043, 0.02529, 0.04043, 0.07843, 0.1663, 0.317" \
           );
         }
       }
@@ -201,21 +201,21 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.1767, 0.1767, 0.1772, 0.1779, 0.1784, 0.1781", \
-            "0.1745, 0.1745, 0.175, 0.1757, 0.1781, 0.1804", \
-            "0.1955, 0.1956, 0.196, 0.1967, 0.1977, 0.1955", \
-            "0.3543, 0.3543, 0.3547, 0.3553, 0.3558, 0.3568", \
-            "0.588, 0.588, 0.5883, 0.5889, 0.5893, 0.5904" \
+            "0.1744, 0.1745, 0.175, 0.1758, 0.1786, 0.1798", \
+            "0.1871, 0.1871, 0.1876, 0.1885, 0.1888, 0.1907", \
+            "0.2592, 0.2593, 0.2597, 0.2604, 0.2613, 0.2616", \
+            "0.3624, 0.3624, 0.3629, 0.3635, 0.3644, 0.3679" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1804, 0.1804, 0.181, 0.1817, 0.1822, 0.1816", \
-            "0.1782, 0.1783, 0.1789, 0.1796, 0.1818, 0.1837", \
-            "0.1993, 0.1993, 0.1999, 0.2005, 0.2013, 0.1982", \
-            "0.3579, 0.3579, 0.3584, 0.359, 0.3594, 0.3602", \
-            "0.5915, 0.5915, 0.5919, 0.5925, 0.5929, 0.5928" \
+            "0.1804, 0.1804, 0.181, 0.1817, 0.1822, 0.1815", \
+            "0.1781, 0.1782, 0.1788, 0.1796, 0.1816, 0.1834", \
+            "0.1908, 0.1909, 0.1915, 0.1923, 0.193, 0.1942", \
+            "0.2629, 0.2629, 0.2635, 0.2641, 0.265, 0.2647", \
+            "0.366, 0.366, 0.3665, 0.3671, 0.3679, 0.371" \
           );
         }
       }
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07802, -0.01624, -0.1673", \
-            "0.1917, 0.0959, -0.05814", \
-            "0.403, 0.3036, 0.1453" \
+            "0.07803, 0.005006, -0.07142", \
+            "0.1581, 0.08506, 0.00766", \
+            "0.2613, 0.1849, 0.1075" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05274, -0.05742, -0.2418", \
-            "0.1602, 0.04691, -0.1376", \
-            "0.3418, 0.2234, 0.03732" \
+            "0.05274, -0.03041, -0.1234", \
+            "0.1321, 0.04741, -0.04715", \
+            "0.2201, 0.1326, 0.03662" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03902, 0.04034, 0.1856", \
-            "-0.1493, -0.06972, 0.07696", \
-            "-0.3438, -0.2668, -0.1203" \
+            "-0.03902, 0.02305, 0.09353", \
+            "-0.1197, -0.05728, 0.01326", \
+            "-0.2153, -0.1538, -0.08236" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.008763, 0.08858, 0.2655", \
-            "-0.1099, -0.01407, 0.1625", \
-            "-0.2692, -0.1754, 0.00033" \
+            "-0.008762, 0.06475, 0.1528", \
+            "-0.0856, -0.01098, 0.07698", \
+            "-0.1626, -0.09015, -0.00215" \
           );
         }
       }
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.05243, -0.04694, -0.1942", \
-            "0.1641, 0.06263, -0.0847", \
-            "0.3777, 0.2721, 0.1224" \
+            "0.05243, -0.02314, -0.1005", \
+            "0.1325, 0.05494, -0.0224", \
+            "0.233, 0.154, 0.0752" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0599, -0.02492, -0.1397", \
-            "0.1671, 0.08067, -0.03769", \
-            "0.3458, 0.2541, 0.1307" \
+            "0.05991, -0.007114, -0.06704", \
+            "0.1391, 0.07063, 0.00955", \
+            "0.2248, 0.1549, 0.09274" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01048, 0.07882, 0.2191", \
-            "-0.1182, -0.02906, 0.1101", \
-            "-0.3132, -0.2257, -0.08975" \
+            "-0.01048, 0.05666, 0.13", \
+            "-0.08877, -0.02079, 0.05143", \
+            "-0.1835, -0.1161, -0.04398" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03497, 0.04387, 0.1548", \
-            "-0.1371, -0.05866, 0.05448", \
-            "-0.298, -0.2199, -0.1063" \
+            "-0.03497, 0.02705, 0.08374", \
+            "-0.1113, -0.04974, 0.00899", \
+            "-0.191, -0.1294, -0.07077" \
           );
         }
       }

@@ -106,9 +106,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.3189, 0.3379, 0.3881, 0.5, 0.7426, 1.145", \
             "0.3665, 0.3851, 0.4356, 0.548, 0.7913, 1.192", \
-            "0.479, 0.4976, 0.5482, 0.6605, 0.9032, 1.304", \
-            "0.7866, 0.8054, 0.8561, 0.9685, 1.211, 1.612", \
-            "1.082, 1.101, 1.152, 1.264, 1.506, 1.907" \
+            "0.4615, 0.4801, 0.5307, 0.6432, 0.8857, 1.287", \
+            "0.6565, 0.6752, 0.7258, 0.8384, 1.081, 1.482", \
+            "0.8086, 0.8273, 0.8781, 0.9905, 1.233, 1.634" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -117,9 +117,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.04527, 0.05911, 0.1106, 0.2568, 0.5982, 1.171", \
             "0.04544, 0.05927, 0.1107, 0.2571, 0.5984, 1.171", \
-            "0.04554, 0.05943, 0.111, 0.2572, 0.5985, 1.171", \
-            "0.04646, 0.06026, 0.1114, 0.2575, 0.5987, 1.171", \
-            "0.0474, 0.06097, 0.1118, 0.2575, 0.5987, 1.171" \
+            "0.04555, 0.05938, 0.1109, 0.257, 0.5983, 1.171", \
+            "0.04596, 0.0598, 0.1112, 0.2573, 0.5987, 1.171", \
+            "0.04644, 0.06027, 0.1114, 0.2573, 0.5987, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -128,9 +128,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.3172, 0.3351, 0.3803, 0.4668, 0.6378, 0.9151", \
             "0.3647, 0.3827, 0.428, 0.5152, 0.687, 0.9631", \
-            "0.4777, 0.4957, 0.541, 0.628, 0.7991, 1.075", \
-            "0.782, 0.8, 0.8454, 0.9325, 1.103, 1.379", \
-            "1.07, 1.088, 1.133, 1.221, 1.392, 1.668" \
+            "0.4601, 0.4781, 0.5235, 0.6107, 0.7816, 1.058", \
+            "0.6544, 0.6723, 0.7177, 0.8048, 0.9758, 1.252", \
+            "0.8038, 0.8218, 0.8672, 0.9543, 1.125, 1.401" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -139,9 +139,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.0465, 0.0579, 0.09453, 0.1869, 0.401, 0.7672", \
             "0.04657, 0.05797, 0.09463, 0.1873, 0.4013, 0.7672", \
-            "0.04662, 0.05801, 0.09477, 0.1872, 0.4012, 0.7672", \
-            "0.04673, 0.05811, 0.0949, 0.1871, 0.4013, 0.7674", \
-            "0.04657, 0.05809, 0.09499, 0.1878, 0.4016, 0.7673" \
+            "0.04661, 0.058, 0.09477, 0.1873, 0.4013, 0.7673", \
+            "0.0466, 0.05806, 0.09477, 0.1871, 0.4012, 0.7673", \
+            "0.04668, 0.05812, 0.0949, 0.1874, 0.4013, 0.7673" \
           );
         }
       }
@@ -155,9 +155,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.3163, 0.334, 0.3833, 0.4943, 0.7368, 1.139", \
             "0.3585, 0.3764, 0.4258, 0.5375, 0.7804, 1.181", \
-            "0.4685, 0.4864, 0.5357, 0.6473, 0.8895, 1.29", \
-            "0.7635, 0.7814, 0.8307, 0.9421, 1.185, 1.585", \
-            "1.032, 1.05, 1.099, 1.211, 1.453, 1.854" \
+            "0.4547, 0.4726, 0.522, 0.6336, 0.8761, 1.277", \
+            "0.6442, 0.6621, 0.7115, 0.823, 1.066, 1.467", \
+            "0.7809, 0.7988, 0.8482, 0.9597, 1.202, 1.603" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -166,9 +166,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.04215, 0.05618, 0.1083, 0.2558, 0.5978, 1.17", \
             "0.04228, 0.05616, 0.1085, 0.256, 0.5981, 1.17", \
-            "0.04217, 0.05616, 0.1085, 0.256, 0.5981, 1.17", \
-            "0.04231, 0.05622, 0.1085, 0.256, 0.5982, 1.171", \
-            "0.04234, 0.05644, 0.1086, 0.2561, 0.5983, 1.171" \
+            "0.04224, 0.0563, 0.1084, 0.256, 0.5981, 1.17", \
+            "0.04227, 0.0563, 0.1085, 0.256, 0.598, 1.171", \
+            "0.04234, 0.05637, 0.1085, 0.256, 0.5983, 1.171" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -177,9 +177,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.3284, 0.3466, 0.3923, 0.479, 0.6498, 0.927", \
             "0.3706, 0.3889, 0.4346, 0.522, 0.6935, 0.9695", \
-            "0.4802, 0.4984, 0.5442, 0.6315, 0.8023, 1.078", \
-            "0.7765, 0.7948, 0.8406, 0.9279, 1.099, 1.375", \
-            "1.049, 1.067, 1.113, 1.2, 1.371, 1.647" \
+            "0.4665, 0.4847, 0.5305, 0.6179, 0.7889, 1.065", \
+            "0.6561, 0.6744, 0.7202, 0.8075, 0.9784, 1.254", \
+            "0.7941, 0.8124, 0.8583, 0.9456, 1.116, 1.392" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -188,9 +188,9 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           values ( \
             "0.04819, 0.05947, 0.09557, 0.1874, 0.4013, 0.7673", \
             "0.04827, 0.05958, 0.09567, 0.1875, 0.4016, 0.7675", \
-            "0.0484, 0.0597, 0.09579, 0.1876, 0.4016, 0.7676", \
-            "0.04891, 0.06021, 0.09625, 0.1879, 0.4016, 0.7677", \
-            "0.04944, 0.06074, 0.0968, 0.1883, 0.4018, 0.7677" \
+            "0.04835, 0.05964, 0.09581, 0.1876, 0.4016, 0.7675", \
+            "0.04863, 0.05989, 0.096, 0.1877, 0.4015, 0.7675", \
+            "0.04895, 0.06021, 0.09632, 0.1878, 0.4017, 0.7677" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1157, 0.1159, 0.1163, 0.1167, 0.1165, 0.1183", \
+            "0.1157, 0.1158, 0.1163, 0.1167, 0.1164, 0.118", \
             "0.1128, 0.1129, 0.1132, 0.1134, 0.1143, 0.1144", \
-            "0.1112, 0.1114, 0.1117, 0.1122, 0.1131, 0.1132", \
-            "0.1226, 0.1228, 0.1231, 0.1235, 0.1238, 0.124", \
-            "0.1507, 0.1509, 0.1512, 0.1515, 0.1518, 0.1519" \
+            "0.1113, 0.1115, 0.1118, 0.1122, 0.1133, 0.1134", \
+            "0.1173, 0.1176, 0.1179, 0.1183, 0.1187, 0.1186", \
+            "0.1297, 0.1298, 0.1301, 0.1305, 0.1309, 0.131" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.1181, 0.1183, 0.1187, 0.1192, 0.1189, 0.1205", \
+            "0.1181, 0.1183, 0.1187, 0.1192, 0.1189, 0.1202", \
             "0.1151, 0.1153, 0.1158, 0.1159, 0.1168, 0.1168", \
-            "0.1136, 0.1138, 0.1143, 0.1147, 0.1155, 0.1155", \
-            "0.125, 0.1252, 0.1256, 0.126, 0.1262, 0.1263", \
-            "0.1531, 0.1532, 0.1536, 0.154, 0.1542, 0.1543" \
+            "0.1137, 0.1139, 0.1143, 0.1148, 0.1156, 0.1157", \
+            "0.12, 0.12, 0.1205, 0.1208, 0.1211, 0.121", \
+            "0.132, 0.1322, 0.1326, 0.133, 0.1332, 0.1332" \
           );
         }
       }
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1997, 0.04951, -0.2006", \
-            "0.3644, 0.215, -0.03666", \
-            "0.7056, 0.5549, 0.2994" \
+            "0.1997, 0.06122, -0.1047", \
+            "0.3389, 0.2015, 0.03628", \
+            "0.5517, 0.4145, 0.2476" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1363, -0.034, -0.3414", \
-            "0.2947, 0.122, -0.1856", \
-            "0.6289, 0.4538, 0.1415" \
+            "0.1362, -0.01661, -0.2139", \
+            "0.2757, 0.1215, -0.07591", \
+            "0.4841, 0.3299, 0.1299" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08873, 0.0356, 0.2649", \
-            "-0.2533, -0.1285, 0.1016", \
-            "-0.5725, -0.4511, -0.2211" \
+            "-0.08875, 0.02563, 0.1753", \
+            "-0.2289, -0.1139, 0.03473", \
+            "-0.4372, -0.3221, -0.1715" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01397, 0.1335, 0.4263", \
-            "-0.1678, -0.02109, 0.2669", \
-            "-0.474, -0.3304, -0.04692" \
+            "-0.01387, 0.1176, 0.302", \
+            "-0.1512, -0.01917, 0.1637", \
+            "-0.3495, -0.2175, -0.03463" \
           );
         }
       }
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1415, -0.01603, -0.3098", \
-            "0.3064, 0.146, -0.1479", \
-            "0.643, 0.4821, 0.1851" \
+            "0.1415, -0.002335, -0.1935", \
+            "0.2799, 0.1351, -0.05432", \
+            "0.4899, 0.3435, 0.1519" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1523, 0.01671, -0.2197", \
-            "0.3128, 0.1736, -0.06424", \
-            "0.6467, 0.5041, 0.26" \
+            "0.1523, 0.02489, -0.1306", \
+            "0.2933, 0.163, 0.00663", \
+            "0.5029, 0.371, 0.2128" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01503, 0.1222, 0.3996", \
-            "-0.1749, -0.03609, 0.235", \
-            "-0.4935, -0.3578, -0.08813" \
+            "-0.01503, 0.111, 0.286", \
+            "-0.1519, -0.02661, 0.148", \
+            "-0.3535, -0.2288, -0.05516" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07613, 0.04815, 0.2713", \
-            "-0.2326, -0.1086, 0.118", \
-            "-0.5442, -0.4208, -0.1923" \
+            "-0.07613, 0.03857, 0.1847", \
+            "-0.2145, -0.09827, 0.04957", \
+            "-0.4149, -0.2986, -0.1508" \
           );
         }
       }

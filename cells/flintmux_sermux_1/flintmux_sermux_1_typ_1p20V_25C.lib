@@ -106,9 +106,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.2008, 0.2126, 0.2448, 0.3165, 0.4715, 0.7289", \
             "0.2429, 0.2547, 0.2871, 0.3591, 0.516, 0.7728", \
-            "0.3354, 0.3473, 0.3796, 0.4516, 0.6072, 0.8642", \
-            "0.5761, 0.5881, 0.6206, 0.6925, 0.8478, 1.105", \
-            "0.803, 0.8152, 0.8478, 0.9196, 1.075, 1.331" \
+            "0.3111, 0.323, 0.3554, 0.4274, 0.5832, 0.84", \
+            "0.4449, 0.4569, 0.4893, 0.5613, 0.717, 0.9742", \
+            "0.5488, 0.5608, 0.5933, 0.6652, 0.8209, 1.078" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -117,9 +117,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.0287, 0.03771, 0.07101, 0.1656, 0.3864, 0.7573", \
             "0.02881, 0.03779, 0.07117, 0.1658, 0.3869, 0.7575", \
-            "0.02894, 0.03796, 0.07131, 0.1659, 0.387, 0.7575", \
-            "0.02981, 0.03867, 0.07171, 0.1661, 0.3868, 0.7575", \
-            "0.03083, 0.03955, 0.07215, 0.1661, 0.3868, 0.7576" \
+            "0.02886, 0.03789, 0.07125, 0.1659, 0.3868, 0.7575", \
+            "0.02934, 0.0383, 0.07151, 0.1659, 0.3869, 0.7576", \
+            "0.02973, 0.03868, 0.07173, 0.166, 0.387, 0.7576" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -128,9 +128,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.2011, 0.2124, 0.2407, 0.2941, 0.3972, 0.5639", \
             "0.2436, 0.2549, 0.2833, 0.337, 0.4421, 0.6081", \
-            "0.3361, 0.3474, 0.3758, 0.4293, 0.5331, 0.6995", \
-            "0.573, 0.5843, 0.6127, 0.6663, 0.7696, 0.9351", \
-            "0.7935, 0.8047, 0.833, 0.8866, 0.9902, 1.156" \
+            "0.312, 0.3233, 0.3517, 0.4054, 0.5093, 0.6756", \
+            "0.4447, 0.456, 0.4844, 0.538, 0.6416, 0.8078", \
+            "0.5461, 0.5575, 0.5859, 0.6396, 0.7432, 0.9094" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -139,9 +139,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.02926, 0.03644, 0.05901, 0.115, 0.2433, 0.4635", \
             "0.02929, 0.03649, 0.05915, 0.1152, 0.2438, 0.4637", \
-            "0.0293, 0.03651, 0.05918, 0.1152, 0.2438, 0.4639", \
-            "0.02935, 0.03659, 0.05924, 0.1155, 0.2438, 0.4639", \
-            "0.02904, 0.03632, 0.05904, 0.1154, 0.2442, 0.4642" \
+            "0.02932, 0.0365, 0.05916, 0.1152, 0.2437, 0.4638", \
+            "0.02935, 0.03651, 0.05914, 0.1151, 0.2437, 0.4637", \
+            "0.02935, 0.0366, 0.05931, 0.1154, 0.2439, 0.4637" \
           );
         }
       }
@@ -155,9 +155,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.1997, 0.2111, 0.2427, 0.3138, 0.4689, 0.7261", \
             "0.2389, 0.2503, 0.282, 0.3533, 0.5099, 0.7686", \
-            "0.3283, 0.3397, 0.3713, 0.4426, 0.5985, 0.8547", \
-            "0.5532, 0.5646, 0.5963, 0.6675, 0.8233, 1.08", \
-            "0.7207, 0.7321, 0.7637, 0.835, 0.9904, 1.247" \
+            "0.3083, 0.3198, 0.3514, 0.4228, 0.5788, 0.8369", \
+            "0.4334, 0.4448, 0.4765, 0.5478, 0.7036, 0.9607", \
+            "0.5202, 0.5317, 0.5633, 0.6346, 0.7904, 1.047" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -166,9 +166,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.02663, 0.03575, 0.06953, 0.1649, 0.3862, 0.7573", \
             "0.02668, 0.03583, 0.06961, 0.165, 0.3867, 0.7574", \
-            "0.02667, 0.03582, 0.06957, 0.1651, 0.3867, 0.7575", \
-            "0.02675, 0.03585, 0.06968, 0.1651, 0.3867, 0.7574", \
-            "0.0268, 0.03594, 0.06975, 0.1651, 0.3867, 0.7575" \
+            "0.02663, 0.03583, 0.06963, 0.1651, 0.3867, 0.7574", \
+            "0.02672, 0.03585, 0.06959, 0.1651, 0.3867, 0.7574", \
+            "0.02675, 0.03583, 0.0696, 0.1651, 0.3867, 0.7574" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -176,10 +176,10 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.2078, 0.2192, 0.2478, 0.3012, 0.4042, 0.5707", \
-            "0.2468, 0.2583, 0.2869, 0.3405, 0.4449, 0.6122", \
-            "0.336, 0.3475, 0.3762, 0.4298, 0.5335, 0.6987", \
-            "0.5629, 0.5745, 0.6032, 0.6568, 0.7604, 0.9261", \
-            "0.7341, 0.7456, 0.7744, 0.8282, 0.9316, 1.097" \
+            "0.2468, 0.2583, 0.2869, 0.3405, 0.4449, 0.6123", \
+            "0.3161, 0.3276, 0.3562, 0.4099, 0.5137, 0.6804", \
+            "0.4417, 0.4532, 0.4819, 0.5356, 0.6393, 0.8052", \
+            "0.5298, 0.5413, 0.57, 0.6238, 0.7273, 0.8932" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -188,9 +188,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.03025, 0.03735, 0.05962, 0.1152, 0.2435, 0.4636", \
             "0.03032, 0.03743, 0.05981, 0.1153, 0.2435, 0.4637", \
-            "0.03043, 0.03755, 0.05991, 0.1155, 0.244, 0.4639", \
-            "0.03087, 0.03799, 0.06029, 0.1157, 0.2441, 0.4639", \
-            "0.03145, 0.03851, 0.06061, 0.116, 0.2442, 0.464" \
+            "0.03038, 0.0375, 0.05978, 0.1154, 0.244, 0.4637", \
+            "0.03064, 0.03776, 0.0601, 0.1156, 0.2437, 0.4639", \
+            "0.03089, 0.038, 0.0603, 0.1158, 0.2441, 0.4637" \
           );
         }
       }
@@ -202,9 +202,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.1441, 0.1441, 0.1445, 0.1452, 0.1448, 0.1449", \
             "0.1402, 0.1403, 0.1407, 0.1415, 0.1431, 0.1406", \
-            "0.1419, 0.142, 0.1425, 0.1431, 0.1442, 0.1459", \
-            "0.186, 0.1861, 0.1865, 0.1871, 0.1878, 0.1875", \
-            "0.2663, 0.2664, 0.2668, 0.2673, 0.2675, 0.2678" \
+            "0.1413, 0.1414, 0.1418, 0.1424, 0.1441, 0.1434", \
+            "0.1616, 0.1617, 0.1621, 0.1627, 0.1629, 0.1626", \
+            "0.1945, 0.1946, 0.195, 0.1955, 0.196, 0.1958" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -213,9 +213,9 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           values ( \
             "0.1468, 0.1472, 0.1477, 0.1484, 0.148, 0.1481", \
             "0.1431, 0.1434, 0.1439, 0.1447, 0.1458, 0.1439", \
-            "0.1449, 0.1451, 0.1457, 0.1462, 0.1471, 0.1482", \
-            "0.189, 0.1892, 0.1897, 0.1902, 0.1908, 0.1907", \
-            "0.2692, 0.2694, 0.2698, 0.2703, 0.2705, 0.2708" \
+            "0.1443, 0.1445, 0.1451, 0.1456, 0.1467, 0.1464", \
+            "0.1646, 0.1648, 0.1653, 0.1658, 0.1661, 0.1659", \
+            "0.1975, 0.1976, 0.1981, 0.1986, 0.1991, 0.1988" \
           );
         }
       }
@@ -235,18 +235,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1222, 0.001153, -0.1939", \
-            "0.2632, 0.1416, -0.05537", \
-            "0.5343, 0.4109, 0.2089" \
+            "0.1222, 0.01993, -0.0915", \
+            "0.2317, 0.129, 0.01792", \
+            "0.3783, 0.2756, 0.1631" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08087, -0.05957, -0.2993", \
-            "0.2172, 0.07433, -0.1652", \
-            "0.4797, 0.3332, 0.08962" \
+            "0.08088, -0.03515, -0.1689", \
+            "0.1909, 0.07353, -0.06101", \
+            "0.3304, 0.2117, 0.07569" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.0589, 0.04305, 0.2268", \
-            "-0.1973, -0.09348, 0.0895", \
-            "-0.4481, -0.3481, -0.1632" \
+            "-0.0589, 0.02775, 0.1296", \
+            "-0.1696, -0.08073, 0.02059", \
+            "-0.31, -0.2227, -0.1195" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01213, 0.1135, 0.3433", \
-            "-0.1424, -0.01727, 0.209", \
-            "-0.3769, -0.2566, -0.03166" \
+            "-0.01216, 0.09034, 0.2151", \
+            "-0.12, -0.01577, 0.1091", \
+            "-0.2482, -0.1467, -0.01991" \
           );
         }
       }
@@ -288,18 +288,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08742, -0.04449, -0.2693", \
-            "0.2252, 0.09206, -0.1308", \
-            "0.4957, 0.361, 0.1352" \
+            "0.08742, -0.02497, -0.1502", \
+            "0.196, 0.08243, -0.04086", \
+            "0.3397, 0.2249, 0.09972" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.09158, -0.01953, -0.1987", \
-            "0.2258, 0.1132, -0.06778", \
-            "0.4879, 0.3704, 0.1821" \
+            "0.09158, -0.004696, -0.1052", \
+            "0.2016, 0.1038, 0.00311", \
+            "0.3401, 0.2406, 0.1385" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01395, 0.103, 0.3146", \
-            "-0.1478, -0.03232, 0.1773", \
-            "-0.4, -0.286, -0.08021" \
+            "-0.01395, 0.085, 0.2017", \
+            "-0.1216, -0.02184, 0.09345", \
+            "-0.2598, -0.1607, -0.0454" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04982, 0.05271, 0.2258", \
-            "-0.1806, -0.07824, 0.097", \
-            "-0.4201, -0.3176, -0.1423" \
+            "-0.04982, 0.03853, 0.1333", \
+            "-0.1581, -0.06744, 0.02755", \
+            "-0.2883, -0.199, -0.1031" \
           );
         }
       }

@@ -104,11 +104,11 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1436, 0.1545, 0.1846, 0.252, 0.3989, 0.6429", \
-            "0.1787, 0.1897, 0.2199, 0.2876, 0.436, 0.6796", \
-            "0.2508, 0.2618, 0.292, 0.3597, 0.5077, 0.7508", \
-            "0.4369, 0.4479, 0.4781, 0.5457, 0.6931, 0.9373", \
-            "0.6026, 0.6138, 0.6442, 0.7117, 0.8588, 1.102" \
+            "0.1436, 0.1545, 0.1847, 0.252, 0.3989, 0.6429", \
+            "0.1768, 0.1878, 0.218, 0.2857, 0.4346, 0.6783", \
+            "0.224, 0.235, 0.2652, 0.333, 0.4804, 0.7259", \
+            "0.3172, 0.3282, 0.3584, 0.4262, 0.5737, 0.8179", \
+            "0.3913, 0.4024, 0.4326, 0.5003, 0.6476, 0.8912" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -116,21 +116,21 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02462, 0.03359, 0.06587, 0.1569, 0.3685, 0.7235", \
-            "0.02471, 0.03371, 0.066, 0.157, 0.3689, 0.7238", \
-            "0.0249, 0.03385, 0.06614, 0.157, 0.3689, 0.7237", \
-            "0.0256, 0.03447, 0.06644, 0.1571, 0.3688, 0.7238", \
-            "0.02678, 0.03548, 0.06703, 0.1572, 0.3686, 0.7237" \
+            "0.0247, 0.03367, 0.06598, 0.157, 0.3689, 0.7238", \
+            "0.02478, 0.03375, 0.06607, 0.157, 0.3688, 0.7239", \
+            "0.02516, 0.03407, 0.06629, 0.1571, 0.369, 0.7239", \
+            "0.02546, 0.03436, 0.06639, 0.1571, 0.3689, 0.7239" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1425, 0.1522, 0.1764, 0.2227, 0.314, 0.4618", \
-            "0.1779, 0.1876, 0.2118, 0.2585, 0.3512, 0.4979", \
-            "0.2497, 0.2594, 0.2837, 0.3302, 0.4227, 0.5688", \
-            "0.4323, 0.442, 0.4663, 0.5128, 0.6046, 0.7525", \
-            "0.5929, 0.6024, 0.6265, 0.673, 0.7643, 0.9114" \
+            "0.1425, 0.1522, 0.1764, 0.2228, 0.314, 0.4618", \
+            "0.1759, 0.1856, 0.2099, 0.2566, 0.35, 0.4972", \
+            "0.2232, 0.2329, 0.2572, 0.3038, 0.3953, 0.5454", \
+            "0.3153, 0.325, 0.3493, 0.3959, 0.4876, 0.6352", \
+            "0.3875, 0.3972, 0.4215, 0.4681, 0.5598, 0.7067" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -138,10 +138,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02404, 0.03047, 0.0507, 0.1015, 0.2194, 0.4211", \
-            "0.02405, 0.03051, 0.05076, 0.1018, 0.2199, 0.4214", \
-            "0.02406, 0.03054, 0.05075, 0.1019, 0.2198, 0.4215", \
-            "0.02403, 0.03052, 0.05096, 0.102, 0.2197, 0.4214", \
-            "0.02379, 0.03027, 0.05061, 0.1019, 0.2202, 0.4217" \
+            "0.02405, 0.03051, 0.05072, 0.1018, 0.2199, 0.4214", \
+            "0.02407, 0.03052, 0.05077, 0.1018, 0.2197, 0.4213", \
+            "0.02411, 0.03058, 0.05087, 0.1018, 0.2199, 0.4214", \
+            "0.02409, 0.03061, 0.05099, 0.102, 0.2196, 0.4215" \
           );
         }
       }
@@ -154,10 +154,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1429, 0.1537, 0.1834, 0.2508, 0.3982, 0.6421", \
-            "0.1765, 0.1872, 0.217, 0.2848, 0.434, 0.6799", \
-            "0.244, 0.2548, 0.2845, 0.352, 0.5001, 0.745", \
-            "0.3922, 0.403, 0.4327, 0.5002, 0.6476, 0.8918", \
-            "0.4318, 0.4425, 0.4722, 0.5397, 0.6872, 0.9314" \
+            "0.175, 0.1858, 0.2156, 0.2833, 0.4317, 0.6791", \
+            "0.2204, 0.2312, 0.2609, 0.3286, 0.4767, 0.723", \
+            "0.2979, 0.3087, 0.3385, 0.406, 0.5541, 0.7991", \
+            "0.3493, 0.36, 0.3898, 0.4573, 0.6051, 0.8501" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -165,10 +165,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02355, 0.03257, 0.06514, 0.1567, 0.3686, 0.7237", \
-            "0.02361, 0.03262, 0.06515, 0.1567, 0.369, 0.7239", \
-            "0.02358, 0.03258, 0.06524, 0.1568, 0.3689, 0.724", \
-            "0.02364, 0.03266, 0.06524, 0.1568, 0.369, 0.7241", \
-            "0.02363, 0.03264, 0.06529, 0.1568, 0.3689, 0.7241" \
+            "0.02361, 0.03262, 0.06524, 0.1567, 0.3689, 0.724", \
+            "0.02359, 0.03262, 0.06519, 0.1568, 0.3688, 0.7241", \
+            "0.02363, 0.03264, 0.06522, 0.1567, 0.369, 0.7241", \
+            "0.02365, 0.03263, 0.06527, 0.1568, 0.3689, 0.7239" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -176,10 +176,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1465, 0.1562, 0.1805, 0.2267, 0.3177, 0.465", \
-            "0.1799, 0.1897, 0.214, 0.2606, 0.3533, 0.502", \
-            "0.2476, 0.2574, 0.2817, 0.3281, 0.4195, 0.5673", \
-            "0.3975, 0.4073, 0.4318, 0.4782, 0.5694, 0.7168", \
-            "0.4404, 0.4503, 0.4749, 0.5215, 0.6128, 0.7602" \
+            "0.1784, 0.1882, 0.2126, 0.259, 0.351, 0.5012", \
+            "0.2238, 0.2336, 0.258, 0.3045, 0.396, 0.5451", \
+            "0.3019, 0.3117, 0.3362, 0.3826, 0.4743, 0.622", \
+            "0.3542, 0.364, 0.3885, 0.435, 0.5263, 0.6745" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -187,10 +187,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.02502, 0.0314, 0.05149, 0.1021, 0.22, 0.4217", \
-            "0.02506, 0.03149, 0.05167, 0.1022, 0.2202, 0.4216", \
-            "0.02522, 0.03161, 0.0517, 0.1023, 0.2204, 0.4217", \
-            "0.02563, 0.03203, 0.05208, 0.1026, 0.2202, 0.4219", \
-            "0.02654, 0.03282, 0.05251, 0.1029, 0.2205, 0.4219" \
+            "0.02507, 0.03148, 0.05157, 0.1024, 0.22, 0.4217", \
+            "0.02516, 0.03156, 0.05169, 0.1024, 0.2202, 0.4219", \
+            "0.02541, 0.03178, 0.05189, 0.1025, 0.2202, 0.4219", \
+            "0.0256, 0.032, 0.05207, 0.1027, 0.2203, 0.4218" \
           );
         }
       }
@@ -201,10 +201,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1827, 0.1828, 0.1835, 0.1846, 0.1853, 0.1847", \
-            "0.1805, 0.1806, 0.1814, 0.1818, 0.184, 0.1861", \
-            "0.2015, 0.2016, 0.2023, 0.2033, 0.2047, 0.2009", \
-            "0.3601, 0.3602, 0.3608, 0.3616, 0.3631, 0.3632", \
-            "0.5938, 0.5938, 0.5943, 0.5951, 0.5958, 0.597" \
+            "0.1805, 0.1806, 0.1813, 0.1818, 0.1842, 0.1861", \
+            "0.1931, 0.1932, 0.1939, 0.1948, 0.1966, 0.1974", \
+            "0.2651, 0.2652, 0.2658, 0.2668, 0.269, 0.2715", \
+            "0.3682, 0.3683, 0.3689, 0.3697, 0.3708, 0.3722" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -212,10 +212,10 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.1872, 0.1872, 0.188, 0.1888, 0.1893, 0.1885", \
-            "0.185, 0.185, 0.1858, 0.1861, 0.1884, 0.1904", \
-            "0.2061, 0.206, 0.2067, 0.2076, 0.2081, 0.2052", \
-            "0.3645, 0.3645, 0.3651, 0.3658, 0.3669, 0.3668", \
-            "0.5981, 0.5979, 0.5985, 0.5992, 0.5997, 0.6" \
+            "0.185, 0.185, 0.1858, 0.1861, 0.1886, 0.19", \
+            "0.1976, 0.1976, 0.1983, 0.199, 0.2013, 0.2012", \
+            "0.2696, 0.2696, 0.2702, 0.271, 0.2725, 0.2751", \
+            "0.3726, 0.3725, 0.3732, 0.3738, 0.375, 0.3749" \
           );
         }
       }
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07788, -0.01585, -0.1674", \
-            "0.1908, 0.09652, -0.05767", \
-            "0.4036, 0.3053, 0.1469" \
+            "0.07788, 0.004939, -0.07095", \
+            "0.1589, 0.08525, 0.00915", \
+            "0.2611, 0.1862, 0.1087" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.04999, -0.05762, -0.2418", \
-            "0.1576, 0.04756, -0.1381", \
-            "0.3385, 0.2254, 0.03608" \
+            "0.04998, -0.03198, -0.1241", \
+            "0.1293, 0.04624, -0.0475", \
+            "0.2149, 0.1307, 0.03571" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03969, 0.04163, 0.1865", \
-            "-0.1495, -0.06802, 0.07814", \
-            "-0.3447, -0.2643, -0.1194" \
+            "-0.03972, 0.0221, 0.09343", \
+            "-0.1208, -0.05697, 0.01444", \
+            "-0.2165, -0.1536, -0.08228" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.007571, 0.09233, 0.2678", \
-            "-0.1091, -0.01101, 0.1655", \
-            "-0.268, -0.1703, 0.00266" \
+            "-0.007573, 0.06621, 0.1543", \
+            "-0.08394, -0.009568, 0.07845", \
+            "-0.1617, -0.08826, -0.0002" \
           );
         }
       }
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0562, -0.04624, -0.1931", \
-            "0.1655, 0.06214, -0.08267", \
-            "0.3788, 0.2738, 0.1248" \
+            "0.0562, -0.02326, -0.09981", \
+            "0.1348, 0.05571, -0.02203", \
+            "0.2347, 0.1543, 0.07656" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.06051, -0.02394, -0.1387", \
-            "0.1681, 0.08116, -0.037", \
-            "0.3493, 0.2546, 0.1318" \
+            "0.06052, -0.005474, -0.06517", \
+            "0.1398, 0.07239, 0.01103", \
+            "0.2265, 0.1564, 0.09394" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01066, 0.0798, 0.2204", \
-            "-0.1179, -0.02755, 0.1119", \
-            "-0.3113, -0.2236, -0.08572" \
+            "-0.01067, 0.0586, 0.1315", \
+            "-0.08794, -0.01645, 0.05295", \
+            "-0.1822, -0.1144, -0.04239" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.03285, 0.04503, 0.1559", \
-            "-0.1366, -0.05724, 0.05563", \
-            "-0.2967, -0.2198, -0.1053" \
+            "-0.03287, 0.02652, 0.08467", \
+            "-0.1095, -0.04832, 0.00872", \
+            "-0.1895, -0.1287, -0.07075" \
           );
         }
       }

@@ -106,9 +106,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.3432, 0.3702, 0.4411, 0.6053, 0.9671, 1.567", \
             "0.3921, 0.4176, 0.4887, 0.6537, 1.015, 1.615", \
-            "0.5047, 0.5303, 0.6015, 0.7662, 1.127, 1.727", \
-            "0.8128, 0.8385, 0.9097, 1.075, 1.436, 2.035", \
-            "1.109, 1.134, 1.206, 1.37, 1.732, 2.331" \
+            "0.4872, 0.5127, 0.5839, 0.749, 1.11, 1.71", \
+            "0.6824, 0.708, 0.7792, 0.9443, 1.305, 1.905", \
+            "0.8347, 0.8604, 0.9316, 1.097, 1.458, 2.058" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -117,9 +117,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.05708, 0.07765, 0.1555, 0.3772, 0.8899, 1.747", \
             "0.05725, 0.07783, 0.1557, 0.3775, 0.8902, 1.747", \
-            "0.05743, 0.07801, 0.1559, 0.3777, 0.89, 1.747", \
-            "0.05825, 0.07872, 0.1562, 0.3778, 0.8903, 1.747", \
-            "0.05902, 0.0793, 0.1565, 0.3778, 0.8903, 1.747" \
+            "0.05739, 0.07791, 0.1558, 0.3775, 0.8898, 1.747", \
+            "0.05777, 0.07827, 0.156, 0.3778, 0.8902, 1.747", \
+            "0.05823, 0.07865, 0.1564, 0.3779, 0.8903, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -128,9 +128,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.3423, 0.3656, 0.4238, 0.5369, 0.7634, 1.132", \
             "0.3899, 0.4133, 0.4716, 0.5857, 0.8119, 1.18", \
-            "0.5029, 0.5264, 0.5847, 0.6983, 0.9241, 1.292", \
-            "0.808, 0.8315, 0.8898, 1.003, 1.229, 1.597", \
-            "1.097, 1.12, 1.179, 1.292, 1.518, 1.886" \
+            "0.4853, 0.5088, 0.5671, 0.681, 0.9066, 1.275", \
+            "0.6799, 0.7033, 0.7616, 0.8753, 1.101, 1.469", \
+            "0.8297, 0.8532, 0.9115, 1.025, 1.251, 1.619" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -139,9 +139,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.05853, 0.07347, 0.1215, 0.2444, 0.5313, 1.02", \
             "0.05865, 0.0736, 0.1216, 0.245, 0.5314, 1.02", \
-            "0.05862, 0.07358, 0.1216, 0.245, 0.5314, 1.021", \
-            "0.0588, 0.07362, 0.1219, 0.2451, 0.5313, 1.02", \
-            "0.05875, 0.07384, 0.1221, 0.2453, 0.5314, 1.021" \
+            "0.05862, 0.07359, 0.1216, 0.2447, 0.5312, 1.021", \
+            "0.05865, 0.07366, 0.1219, 0.2446, 0.5313, 1.021", \
+            "0.05876, 0.07375, 0.1218, 0.2446, 0.5313, 1.021" \
           );
         }
       }
@@ -155,9 +155,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.3412, 0.3658, 0.4358, 0.6002, 0.9633, 1.564", \
             "0.3834, 0.4083, 0.4784, 0.6436, 1.006, 1.606", \
-            "0.4935, 0.5183, 0.5885, 0.7531, 1.115, 1.715", \
-            "0.7889, 0.8138, 0.8839, 1.049, 1.41, 2.011", \
-            "1.058, 1.083, 1.153, 1.318, 1.679, 2.28" \
+            "0.4797, 0.5046, 0.5747, 0.7396, 1.102, 1.701", \
+            "0.6694, 0.6943, 0.7644, 0.9291, 1.291, 1.892", \
+            "0.8063, 0.8312, 0.9013, 1.066, 1.428, 2.028" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -166,9 +166,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.05452, 0.07522, 0.154, 0.377, 0.89, 1.747", \
             "0.05454, 0.0754, 0.154, 0.3773, 0.8903, 1.747", \
-            "0.0546, 0.07531, 0.1542, 0.3773, 0.8903, 1.747", \
-            "0.05463, 0.07538, 0.1541, 0.3774, 0.8905, 1.747", \
-            "0.05471, 0.07543, 0.1542, 0.3774, 0.8906, 1.747" \
+            "0.05461, 0.07531, 0.1541, 0.3773, 0.8902, 1.747", \
+            "0.0546, 0.07533, 0.1542, 0.3773, 0.8904, 1.747", \
+            "0.05465, 0.07547, 0.1542, 0.3774, 0.8906, 1.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -177,9 +177,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.3537, 0.3775, 0.4358, 0.5485, 0.7748, 1.143", \
             "0.3961, 0.4198, 0.4783, 0.5918, 0.8176, 1.185", \
-            "0.5057, 0.5295, 0.588, 0.7012, 0.9265, 1.294", \
-            "0.8023, 0.8261, 0.8847, 0.9979, 1.223, 1.591", \
-            "1.075, 1.099, 1.157, 1.271, 1.496, 1.863" \
+            "0.492, 0.5158, 0.5743, 0.6877, 0.9131, 1.28", \
+            "0.6817, 0.7055, 0.7641, 0.8774, 1.103, 1.47", \
+            "0.8198, 0.8436, 0.9022, 1.016, 1.241, 1.608" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -188,9 +188,9 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           values ( \
             "0.06091, 0.07572, 0.1234, 0.2459, 0.5325, 1.022", \
             "0.06104, 0.07579, 0.1235, 0.2461, 0.5325, 1.022", \
-            "0.06117, 0.07596, 0.1238, 0.2462, 0.5326, 1.022", \
-            "0.06163, 0.07642, 0.1241, 0.2464, 0.5327, 1.022", \
-            "0.06214, 0.07691, 0.1246, 0.2465, 0.5328, 1.022" \
+            "0.06114, 0.0759, 0.1236, 0.2462, 0.5325, 1.022", \
+            "0.0614, 0.07617, 0.124, 0.2464, 0.5327, 1.022", \
+            "0.06167, 0.07648, 0.1241, 0.2466, 0.5327, 1.022" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1196, 0.1199, 0.1204, 0.1209, 0.1211, 0.1215", \
+            "0.1196, 0.1199, 0.1204, 0.1208, 0.1211, 0.1215", \
             "0.1166, 0.1168, 0.1174, 0.1182, 0.1185, 0.1187", \
-            "0.1151, 0.1153, 0.1158, 0.1164, 0.1173, 0.1178", \
-            "0.1264, 0.1267, 0.1271, 0.1277, 0.1279, 0.128", \
-            "0.1545, 0.1547, 0.1552, 0.1557, 0.156, 0.1561" \
+            "0.1152, 0.1154, 0.1159, 0.1169, 0.1175, 0.118", \
+            "0.1212, 0.1215, 0.122, 0.1225, 0.123, 0.123", \
+            "0.1335, 0.1337, 0.1342, 0.1347, 0.135, 0.1352" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.1223, 0.1227, 0.1233, 0.1236, 0.1237, 0.1239", \
+            "0.1223, 0.1227, 0.1233, 0.1235, 0.1237, 0.1239", \
             "0.1193, 0.1196, 0.1202, 0.121, 0.1211, 0.1213", \
-            "0.1179, 0.1181, 0.1187, 0.1192, 0.1199, 0.1203", \
-            "0.1292, 0.1294, 0.1299, 0.1304, 0.1306, 0.1307", \
-            "0.1572, 0.1574, 0.158, 0.1584, 0.1586, 0.1587" \
+            "0.1179, 0.1182, 0.1188, 0.1196, 0.12, 0.1204", \
+            "0.1241, 0.1243, 0.1248, 0.1252, 0.1255, 0.1255", \
+            "0.1362, 0.1364, 0.137, 0.1374, 0.1376, 0.1376" \
           );
         }
       }
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.2035, 0.05374, -0.1978", \
-            "0.3682, 0.2175, -0.03239", \
-            "0.7106, 0.5585, 0.3018" \
+            "0.2035, 0.06637, -0.1009", \
+            "0.3428, 0.2063, 0.03866", \
+            "0.5557, 0.4177, 0.2502" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1329, -0.03521, -0.3427", \
-            "0.2909, 0.1215, -0.1862", \
-            "0.6255, 0.4516, 0.1408" \
+            "0.1329, -0.01794, -0.2145", \
+            "0.2733, 0.12, -0.07663", \
+            "0.4834, 0.3284, 0.1292" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.08817, 0.03722, 0.267", \
-            "-0.2525, -0.1253, 0.1039", \
-            "-0.5736, -0.4485, -0.2175" \
+            "-0.08818, 0.02806, 0.1768", \
+            "-0.2284, -0.1129, 0.03619", \
+            "-0.4368, -0.3209, -0.1698" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.009038, 0.14, 0.4335", \
-            "-0.1629, -0.01486, 0.2735", \
-            "-0.4672, -0.3213, -0.0383" \
+            "-0.009043, 0.1236, 0.3092", \
+            "-0.1471, -0.01205, 0.1704", \
+            "-0.3414, -0.2102, -0.02778" \
           );
         }
       }
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1436, -0.01363, -0.3078", \
-            "0.3083, 0.1484, -0.1459", \
-            "0.6454, 0.4848, 0.1875" \
+            "0.1436, -0.000917, -0.1913", \
+            "0.2831, 0.1375, -0.05301", \
+            "0.4908, 0.3452, 0.1535" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.156, 0.0191, -0.215", \
-            "0.3151, 0.1757, -0.06141", \
-            "0.6485, 0.5067, 0.2623" \
+            "0.156, 0.02735, -0.1285", \
+            "0.2962, 0.1656, 0.00887", \
+            "0.5041, 0.3735, 0.215" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01237, 0.1263, 0.4047", \
-            "-0.1708, -0.03316, 0.2405", \
-            "-0.4886, -0.352, -0.0839" \
+            "-0.01237, 0.1141, 0.2898", \
+            "-0.1482, -0.02191, 0.1525", \
+            "-0.3503, -0.2251, -0.05076" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.07484, 0.04784, 0.2733", \
-            "-0.2301, -0.1066, 0.1192", \
-            "-0.5402, -0.4165, -0.1908" \
+            "-0.07485, 0.03968, 0.187", \
+            "-0.2142, -0.09633, 0.05115", \
+            "-0.4133, -0.2968, -0.1474" \
           );
         }
       }

@@ -106,9 +106,9 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           values ( \
             "0.2166, 0.2329, 0.2784, 0.3834, 0.6146, 0.9987", \
             "0.2589, 0.2752, 0.3207, 0.4262, 0.6595, 1.043", \
-            "0.3515, 0.3678, 0.4134, 0.5188, 0.7512, 1.135", \
-            "0.5927, 0.6091, 0.6546, 0.7602, 0.9915, 1.374", \
-            "0.8199, 0.8364, 0.882, 0.9873, 1.219, 1.602" \
+            "0.3271, 0.3435, 0.389, 0.4946, 0.7273, 1.11", \
+            "0.4612, 0.4776, 0.5232, 0.6288, 0.8609, 1.244", \
+            "0.5652, 0.5816, 0.6272, 0.7327, 0.9649, 1.348" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -117,9 +117,9 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           values ( \
             "0.03602, 0.04941, 0.09979, 0.2432, 0.5748, 1.13", \
             "0.03616, 0.04953, 0.09993, 0.2433, 0.5751, 1.129", \
-            "0.03631, 0.0497, 0.1001, 0.2434, 0.5751, 1.129", \
-            "0.03708, 0.05031, 0.1004, 0.2436, 0.5753, 1.13", \
-            "0.03796, 0.05105, 0.1007, 0.2436, 0.5751, 1.13" \
+            "0.03622, 0.04958, 0.09994, 0.2435, 0.5753, 1.129", \
+            "0.03662, 0.04991, 0.1003, 0.2435, 0.5754, 1.13", \
+            "0.03706, 0.05026, 0.1005, 0.2437, 0.5754, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -127,10 +127,10 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.2172, 0.2319, 0.2685, 0.3379, 0.4745, 0.6956", \
-            "0.2596, 0.2745, 0.311, 0.3809, 0.5197, 0.7397", \
-            "0.3523, 0.3671, 0.4037, 0.4734, 0.6113, 0.8314", \
-            "0.5898, 0.6046, 0.6412, 0.7111, 0.8473, 1.067", \
-            "0.8108, 0.8256, 0.8621, 0.9319, 1.068, 1.289" \
+            "0.2596, 0.2745, 0.311, 0.381, 0.5197, 0.7397", \
+            "0.3281, 0.3429, 0.3795, 0.4494, 0.5873, 0.8074", \
+            "0.4611, 0.4759, 0.5125, 0.5823, 0.7195, 0.9397", \
+            "0.5629, 0.5777, 0.6143, 0.6841, 0.8215, 1.042" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -139,9 +139,9 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           values ( \
             "0.03695, 0.04635, 0.07596, 0.1502, 0.3221, 0.6167", \
             "0.03702, 0.04645, 0.07615, 0.1503, 0.3225, 0.6165", \
-            "0.037, 0.04642, 0.07613, 0.1503, 0.3225, 0.6165", \
-            "0.03713, 0.04659, 0.07637, 0.1508, 0.3225, 0.6166", \
-            "0.03683, 0.04638, 0.0762, 0.1509, 0.3228, 0.6168" \
+            "0.03703, 0.04641, 0.07615, 0.1506, 0.3227, 0.6166", \
+            "0.03702, 0.04644, 0.07611, 0.1504, 0.3227, 0.6167", \
+            "0.03711, 0.04658, 0.07626, 0.1507, 0.3228, 0.6167" \
           );
         }
       }
@@ -155,9 +155,9 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           values ( \
             "0.2151, 0.231, 0.2758, 0.3809, 0.6129, 0.9973", \
             "0.2543, 0.2702, 0.3152, 0.4207, 0.6555, 1.039", \
-            "0.3438, 0.3597, 0.4046, 0.5099, 0.7419, 1.126", \
-            "0.5691, 0.585, 0.63, 0.7351, 0.9675, 1.351", \
-            "0.737, 0.7529, 0.7978, 0.9031, 1.135, 1.519" \
+            "0.3238, 0.3397, 0.3847, 0.4902, 0.7239, 1.108", \
+            "0.4491, 0.465, 0.5099, 0.6153, 0.848, 1.232", \
+            "0.5361, 0.552, 0.5969, 0.7022, 0.9348, 1.319" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -166,9 +166,9 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           values ( \
             "0.03432, 0.04785, 0.0988, 0.2431, 0.575, 1.13", \
             "0.03442, 0.04788, 0.09888, 0.2432, 0.5752, 1.13", \
-            "0.03444, 0.04788, 0.09893, 0.2433, 0.5754, 1.13", \
-            "0.03444, 0.04796, 0.09893, 0.2433, 0.5755, 1.13", \
-            "0.03454, 0.04805, 0.099, 0.2433, 0.5753, 1.13" \
+            "0.03436, 0.04786, 0.09895, 0.2432, 0.5753, 1.13", \
+            "0.03438, 0.04791, 0.09889, 0.2433, 0.5755, 1.13", \
+            "0.03449, 0.04796, 0.09895, 0.2432, 0.5754, 1.13" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -177,9 +177,9 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           values ( \
             "0.2239, 0.2389, 0.2754, 0.3446, 0.4809, 0.7019", \
             "0.263, 0.278, 0.3146, 0.3843, 0.5232, 0.7431", \
-            "0.3523, 0.3673, 0.404, 0.4734, 0.6096, 0.8296", \
-            "0.5794, 0.5944, 0.6312, 0.7006, 0.8372, 1.057", \
-            "0.7505, 0.7656, 0.8024, 0.8721, 1.009, 1.229" \
+            "0.3323, 0.3473, 0.384, 0.4536, 0.5914, 0.8113", \
+            "0.4581, 0.4731, 0.5098, 0.5794, 0.7162, 0.9362", \
+            "0.5461, 0.5612, 0.5979, 0.6676, 0.8043, 1.024" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -187,10 +187,10 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
             "0.03836, 0.0477, 0.07712, 0.1511, 0.3229, 0.6173", \
-            "0.03842, 0.04781, 0.07732, 0.1512, 0.3235, 0.6173", \
-            "0.03858, 0.04792, 0.07744, 0.1513, 0.3234, 0.6174", \
-            "0.039, 0.04832, 0.0777, 0.1517, 0.3233, 0.6174", \
-            "0.03944, 0.04872, 0.07798, 0.1519, 0.3235, 0.6175" \
+            "0.03843, 0.04781, 0.07732, 0.1512, 0.3235, 0.6173", \
+            "0.03853, 0.04785, 0.07738, 0.1516, 0.3235, 0.6173", \
+            "0.03876, 0.04809, 0.07746, 0.1515, 0.3233, 0.6174", \
+            "0.03901, 0.04833, 0.07774, 0.1517, 0.3235, 0.6174" \
           );
         }
       }
@@ -200,22 +200,22 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.149, 0.149, 0.1497, 0.1505, 0.1516, 0.15", \
-            "0.145, 0.1452, 0.1458, 0.1475, 0.1459, 0.1459", \
-            "0.1467, 0.1469, 0.1475, 0.1485, 0.1508, 0.151", \
-            "0.1907, 0.1909, 0.1915, 0.1922, 0.1926, 0.193", \
-            "0.271, 0.2712, 0.2719, 0.2723, 0.2728, 0.2734" \
+            "0.149, 0.149, 0.1497, 0.1505, 0.1515, 0.15", \
+            "0.145, 0.1452, 0.1458, 0.1475, 0.1459, 0.1458", \
+            "0.1461, 0.1463, 0.1469, 0.1477, 0.1486, 0.1488", \
+            "0.1663, 0.1666, 0.1672, 0.1679, 0.1678, 0.1685", \
+            "0.1992, 0.1994, 0.2, 0.2007, 0.2008, 0.2012" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.002, 0.01, 0.04, 0.12, 0.3, 0.6");
           values ( \
-            "0.152, 0.1526, 0.1534, 0.154, 0.1548, 0.1532", \
-            "0.1485, 0.1488, 0.1495, 0.1509, 0.1494, 0.1494", \
-            "0.1503, 0.1505, 0.1512, 0.152, 0.1534, 0.1536", \
-            "0.1942, 0.1944, 0.1951, 0.1956, 0.1961, 0.1965", \
-            "0.2744, 0.2746, 0.275, 0.2757, 0.2761, 0.2766" \
+            "0.152, 0.1526, 0.1534, 0.154, 0.1549, 0.1532", \
+            "0.1485, 0.1488, 0.1495, 0.1509, 0.1496, 0.1493", \
+            "0.1496, 0.1499, 0.1506, 0.1512, 0.1517, 0.1518", \
+            "0.1699, 0.1701, 0.1708, 0.1714, 0.1714, 0.1718", \
+            "0.2027, 0.2029, 0.2036, 0.2042, 0.2041, 0.2043" \
           );
         }
       }
@@ -235,18 +235,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.1258, 0.003175, -0.1923", \
-            "0.2659, 0.1428, -0.05366", \
-            "0.5399, 0.4148, 0.2107" \
+            "0.1258, 0.02218, -0.09001", \
+            "0.2363, 0.1314, 0.01964", \
+            "0.3811, 0.2783, 0.1651" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.07986, -0.06036, -0.2991", \
-            "0.2147, 0.07335, -0.1662", \
-            "0.4768, 0.3323, 0.08903" \
+            "0.08083, -0.03636, -0.167", \
+            "0.1901, 0.07335, -0.06083", \
+            "0.3298, 0.2114, 0.07539" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.05901, 0.04459, 0.2278", \
-            "-0.197, -0.09356, 0.09059", \
-            "-0.4486, -0.3464, -0.1623" \
+            "-0.05901, 0.02908, 0.1308", \
+            "-0.1683, -0.08055, 0.02143", \
+            "-0.3099, -0.2221, -0.1201" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.008859, 0.1171, 0.3462", \
-            "-0.1385, -0.01319, 0.2125", \
-            "-0.3716, -0.2512, -0.02838" \
+            "-0.008862, 0.09402, 0.2197", \
+            "-0.1164, -0.01293, 0.1128", \
+            "-0.2451, -0.1427, -0.01699" \
           );
         }
       }
@@ -288,18 +288,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.08849, -0.04295, -0.2668", \
-            "0.2265, 0.09384, -0.13", \
-            "0.4979, 0.3637, 0.1378" \
+            "0.08849, -0.02325, -0.1477", \
+            "0.196, 0.08433, -0.04022", \
+            "0.342, 0.2275, 0.1015" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.0937, -0.01832, -0.1985", \
-            "0.2271, 0.1141, -0.06744", \
-            "0.4898, 0.3721, 0.1836" \
+            "0.0937, -0.004995, -0.1044", \
+            "0.2032, 0.1047, 0.00382", \
+            "0.3424, 0.2427, 0.1404" \
           );
         }
       }
@@ -310,18 +310,18 @@ library (flintmux_sermux_2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.01171, 0.1064, 0.3168", \
-            "-0.1451, -0.02921, 0.1799", \
-            "-0.3956, -0.2829, -0.07553" \
+            "-0.01171, 0.08717, 0.2055", \
+            "-0.1184, -0.01861, 0.09751", \
+            "-0.2555, -0.158, -0.04302" \
           );
         }
         fall_constraint (flintmux_constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.04852, 0.05336, 0.2271", \
-            "-0.1798, -0.07661, 0.09725", \
-            "-0.4179, -0.3147, -0.1407" \
+            "-0.04852, 0.03975, 0.1352", \
+            "-0.1563, -0.06637, 0.02792", \
+            "-0.287, -0.1981, -0.1018" \
           );
         }
       }

@@ -83,44 +83,44 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04313, 0.05892, 0.1114, 0.2468, 0.5504, 1.055", \
-            "0.07135, 0.08694, 0.1397, 0.2757, 0.5796, 1.084", \
-            "0.1253, 0.1462, 0.2018, 0.337, 0.6403, 1.145", \
-            "0.2449, 0.2781, 0.3643, 0.521, 0.8277, 1.332", \
-            "0.3129, 0.3554, 0.4669, 0.666, 0.9975, 1.506" \
+            "0.04301, 0.0588, 0.1113, 0.2467, 0.5503, 1.055", \
+            "0.06422, 0.07947, 0.1323, 0.2684, 0.5712, 1.076", \
+            "0.09536, 0.1114, 0.1634, 0.2996, 0.6032, 1.108", \
+            "0.1508, 0.1723, 0.2279, 0.3646, 0.6686, 1.173", \
+            "0.191, 0.2163, 0.2804, 0.42, 0.7277, 1.233" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0179, 0.03666, 0.1081, 0.299, 0.7285, 1.444", \
-            "0.02164, 0.0385, 0.1087, 0.2992, 0.7287, 1.444", \
-            "0.035, 0.05182, 0.1137, 0.3004, 0.7289, 1.444", \
-            "0.07181, 0.09626, 0.166, 0.3287, 0.7359, 1.446", \
-            "0.109, 0.1399, 0.227, 0.3984, 0.7743, 1.458" \
+            "0.01786, 0.03664, 0.1081, 0.299, 0.7285, 1.444", \
+            "0.01943, 0.03736, 0.1085, 0.2994, 0.7288, 1.444", \
+            "0.02564, 0.04082, 0.1093, 0.2997, 0.729, 1.444", \
+            "0.04161, 0.05795, 0.1174, 0.3037, 0.7305, 1.445", \
+            "0.05751, 0.07546, 0.133, 0.313, 0.7375, 1.448" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04262, 0.05445, 0.09161, 0.1869, 0.4003, 0.7554", \
-            "0.07027, 0.08285, 0.1208, 0.2168, 0.4299, 0.7846", \
-            "0.1229, 0.1404, 0.184, 0.2803, 0.4926, 0.8473", \
-            "0.2246, 0.2543, 0.328, 0.4545, 0.6782, 1.034", \
-            "0.2538, 0.2925, 0.3897, 0.5564, 0.8163, 1.185" \
+            "0.04256, 0.05437, 0.09156, 0.1868, 0.4002, 0.7555", \
+            "0.06485, 0.07689, 0.1147, 0.2112, 0.4247, 0.7794", \
+            "0.09558, 0.1092, 0.1474, 0.2435, 0.4571, 0.8119", \
+            "0.1476, 0.1659, 0.2105, 0.3083, 0.5226, 0.8776", \
+            "0.1822, 0.204, 0.2574, 0.3607, 0.5801, 0.9372" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01359, 0.02588, 0.07371, 0.2025, 0.4926, 0.9758", \
-            "0.0175, 0.02883, 0.07508, 0.2032, 0.4929, 0.9758", \
-            "0.03045, 0.04229, 0.08296, 0.2058, 0.4936, 0.9761", \
-            "0.06877, 0.08741, 0.1375, 0.2464, 0.5093, 0.9799", \
-            "0.1073, 0.1329, 0.1984, 0.3203, 0.5665, 1.008" \
+            "0.01353, 0.02584, 0.07371, 0.2025, 0.4926, 0.9758", \
+            "0.01579, 0.02739, 0.07445, 0.2031, 0.4928, 0.9759", \
+            "0.02219, 0.03253, 0.07634, 0.2038, 0.4934, 0.9759", \
+            "0.03902, 0.05022, 0.08839, 0.2097, 0.496, 0.9774", \
+            "0.0557, 0.06815, 0.1067, 0.2221, 0.5063, 0.9829" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0276, 0.04205, 0.09308, 0.2282, 0.5319, 1.036", \
-            "0.04736, 0.07126, 0.1325, 0.2689, 0.5719, 1.077", \
-            "0.04023, 0.09098, 0.2102, 0.3759, 0.6865, 1.192", \
-            "-0.2428, -0.1364, 0.1945, 0.6045, 1.039, 1.592", \
-            "-0.6947, -0.5519, -0.1053, 0.59, 1.31, 1.995" \
+            "0.04217, 0.06218, 0.12, 0.2567, 0.5596, 1.064", \
+            "0.043, 0.07971, 0.1661, 0.3256, 0.6369, 1.143", \
+            "-0.06927, 0.01916, 0.2041, 0.4751, 0.879, 1.433", \
+            "-0.3013, -0.1581, 0.1335, 0.5373, 1.075, 1.729" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01917, 0.03754, 0.1084, 0.2993, 0.7291, 1.445", \
-            "0.03476, 0.05511, 0.118, 0.3013, 0.7294, 1.445", \
-            "0.07613, 0.1172, 0.1854, 0.3322, 0.7374, 1.447", \
-            "0.1692, 0.2344, 0.452, 0.629, 0.9014, 1.529", \
-            "0.2806, 0.344, 0.6016, 1.047, 1.299, 1.781" \
+            "0.02862, 0.04777, 0.1149, 0.301, 0.7292, 1.445", \
+            "0.05646, 0.08085, 0.1513, 0.326, 0.7376, 1.447", \
+            "0.1484, 0.1897, 0.2896, 0.4786, 0.8663, 1.528", \
+            "0.253, 0.3115, 0.446, 0.6709, 1.074, 1.719" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04009, 0.05065, 0.08677, 0.1819, 0.3966, 0.7523", \
-            "0.06516, 0.07648, 0.1133, 0.209, 0.4224, 0.7772", \
-            "0.1054, 0.1202, 0.1605, 0.2558, 0.4684, 0.8232", \
-            "0.1546, 0.1851, 0.2516, 0.3667, 0.5872, 0.9433", \
-            "0.1575, 0.207, 0.3092, 0.4607, 0.7037, 1.068" \
+            "0.05963, 0.07068, 0.1073, 0.2035, 0.4168, 0.7714", \
+            "0.08467, 0.09716, 0.1348, 0.2304, 0.4445, 0.7994", \
+            "0.1241, 0.142, 0.1858, 0.2838, 0.4983, 0.8535", \
+            "0.1452, 0.1691, 0.2217, 0.3251, 0.5434, 0.9004" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01315, 0.02587, 0.07374, 0.2026, 0.4927, 0.9762", \
-            "0.0146, 0.02706, 0.07446, 0.2031, 0.493, 0.9761", \
-            "0.02073, 0.03297, 0.07755, 0.2038, 0.4934, 0.9763", \
-            "0.04676, 0.06345, 0.1095, 0.2241, 0.5002, 0.9781", \
-            "0.07973, 0.1031, 0.1579, 0.2702, 0.5294, 0.9913" \
+            "0.01406, 0.02659, 0.07425, 0.2032, 0.4931, 0.9761", \
+            "0.01686, 0.02882, 0.07495, 0.2035, 0.4931, 0.9762", \
+            "0.02649, 0.03849, 0.08117, 0.2061, 0.4943, 0.9769", \
+            "0.03718, 0.05002, 0.09157, 0.2129, 0.4998, 0.9797" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03095, 0.03095, 0.03095, 0.03095, 0.03095, 0.03095", \
-            "0.05072, 0.05072, 0.05072, 0.05072, 0.05072, 0.05072", \
-            "0.08335, 0.08335, 0.08335, 0.08335, 0.08335, 0.08335", \
-            "0.1624, 0.1624, 0.1624, 0.1624, 0.1624, 0.1624", \
-            "0.2075, 0.2075, 0.2075, 0.2075, 0.2075, 0.2075" \
+            "0.04882, 0.04882, 0.04882, 0.04882, 0.04882, 0.04882", \
+            "0.06786, 0.06786, 0.06786, 0.06786, 0.06786, 0.06786", \
+            "0.1042, 0.1042, 0.1042, 0.1042, 0.1042, 0.1042", \
+            "0.1292, 0.1292, 0.1292, 0.1292, 0.1292, 0.1292" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01649, 0.01649, 0.01649, 0.01649, 0.01649, 0.01649", \
-            "0.03245, 0.03245, 0.03245, 0.03245, 0.03245, 0.03245", \
-            "0.07289, 0.07289, 0.07289, 0.07289, 0.07289, 0.07289", \
-            "0.2369, 0.2369, 0.2369, 0.2369, 0.2369, 0.2369", \
-            "0.4566, 0.4566, 0.4566, 0.4566, 0.4566, 0.4566" \
+            "0.03085, 0.03085, 0.03085, 0.03085, 0.03085, 0.03085", \
+            "0.05585, 0.05585, 0.05585, 0.05585, 0.05585, 0.05585", \
+            "0.1343, 0.1343, 0.1343, 0.1343, 0.1343, 0.1343", \
+            "0.2214, 0.2214, 0.2214, 0.2214, 0.2214, 0.2214" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01646, 0.01646, 0.01646, 0.01646, 0.01646, 0.01646", \
-            "0.02293, 0.02293, 0.02293, 0.02293, 0.02293, 0.02293", \
-            "0.08044, 0.08044, 0.08044, 0.08044, 0.08044, 0.08044", \
-            "0.3991, 0.3991, 0.3991, 0.3991, 0.3991, 0.3991", \
-            "0.7054, 0.7054, 0.7054, 0.7054, 0.7054, 0.7054" \
+            "0.02216, 0.02216, 0.02216, 0.02216, 0.02216, 0.02216", \
+            "0.04366, 0.04366, 0.04366, 0.04366, 0.04366, 0.04366", \
+            "0.1315, 0.1315, 0.1315, 0.1315, 0.1315, 0.1315", \
+            "0.2564, 0.2564, 0.2564, 0.2564, 0.2564, 0.2564" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01949, 0.01949, 0.01949, 0.01949, 0.01949, 0.01949", \
-            "0.07058, 0.07058, 0.07058, 0.07058, 0.07058, 0.07058", \
-            "0.2696, 0.2696, 0.2696, 0.2696, 0.2696, 0.2696", \
-            "1.2, 1.2, 1.2, 1.2, 1.2, 1.2", \
-            "2.381, 2.381, 2.381, 2.381, 2.381, 2.381" \
+            "0.07263, 0.07263, 0.07263, 0.07263, 0.07263, 0.07263", \
+            "0.2367, 0.2367, 0.2367, 0.2367, 0.2367, 0.2367", \
+            "0.8957, 0.8957, 0.8957, 0.8957, 0.8957, 0.8957", \
+            "1.783, 1.783, 1.783, 1.783, 1.783, 1.783" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005312, 0.005813, 0.006291, 0.00662, 0.006584, 0.006495", \
-            "0.005281, 0.005538, 0.006062, 0.006655, 0.006324, 0.006362", \
-            "0.01009, 0.01012, 0.01048, 0.01095, 0.01128, 0.01139", \
-            "0.03754, 0.03675, 0.03598, 0.03588, 0.03604, 0.03618", \
-            "0.07583, 0.07468, 0.07277, 0.07149, 0.07094, 0.07076" \
+            "0.005306, 0.005808, 0.006283, 0.006612, 0.006575, 0.006476", \
+            "0.005147, 0.005447, 0.005953, 0.006726, 0.00611, 0.006135", \
+            "0.007384, 0.007484, 0.007845, 0.0082, 0.008461, 0.008537", \
+            "0.0194, 0.01916, 0.01915, 0.01941, 0.01966, 0.01981", \
+            "0.03667, 0.03602, 0.03567, 0.03567, 0.03583, 0.03598" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01372, 0.01422, 0.01466, 0.01481, 0.01444, 0.01468", \
-            "0.01375, 0.01406, 0.01459, 0.01491, 0.01494, 0.01498", \
-            "0.01835, 0.01834, 0.01881, 0.01931, 0.01958, 0.0197", \
-            "0.0462, 0.04534, 0.04449, 0.04451, 0.04484, 0.04503", \
-            "0.08505, 0.08396, 0.08183, 0.08058, 0.08026, 0.08025" \
+            "0.01371, 0.01422, 0.01465, 0.01481, 0.01437, 0.01464", \
+            "0.01373, 0.01407, 0.0146, 0.01525, 0.0153, 0.01534", \
+            "0.01617, 0.01631, 0.01674, 0.01718, 0.01758, 0.01766", \
+            "0.02863, 0.0283, 0.02833, 0.02866, 0.02894, 0.0291", \
+            "0.04625, 0.04548, 0.045, 0.04509, 0.04541, 0.04557" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01959, 0.0196, 0.01958, 0.01943, 0.01952, 0.01952", \
-            "0.02019, 0.02017, 0.02022, 0.02015, 0.02014, 0.02014", \
-            "0.02591, 0.02553, 0.0252, 0.02517, 0.02516, 0.02516", \
-            "0.05204, 0.05235, 0.05106, 0.04906, 0.04888, 0.04884", \
-            "0.08526, 0.08723, 0.08797, 0.0834, 0.08132, 0.08111" \
+            "0.01995, 0.01996, 0.01995, 0.01991, 0.01989, 0.01989", \
+            "0.02261, 0.02261, 0.02258, 0.02307, 0.02308, 0.02308", \
+            "0.03479, 0.03479, 0.03474, 0.03468, 0.0347, 0.0347", \
+            "0.05156, 0.0516, 0.05152, 0.05147, 0.05152, 0.05153" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0195, 0.0195, 0.0195, 0.01926, 0.01878, 0.01935", \
-            "0.01996, 0.01997, 0.02, 0.02025, 0.0201, 0.0201", \
-            "0.02454, 0.02456, 0.02458, 0.02458, 0.02454, 0.02454", \
-            "0.04751, 0.04753, 0.04755, 0.04762, 0.04774, 0.04775", \
-            "0.07901, 0.07905, 0.0791, 0.07914, 0.07923, 0.07929" \
+            "0.01985, 0.01985, 0.01981, 0.01986, 0.02015, 0.02015", \
+            "0.02245, 0.02247, 0.02246, 0.02266, 0.023, 0.02301", \
+            "0.03455, 0.03456, 0.03456, 0.03461, 0.03463, 0.03464", \
+            "0.05125, 0.05128, 0.05126, 0.05129, 0.05125, 0.0513" \
           );
         }
       }

@@ -84,10 +84,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09331, 0.1322, 0.2623, 0.6007, 1.36, 2.626", \
-            "0.1334, 0.1714, 0.3025, 0.6424, 1.402, 2.668", \
-            "0.2234, 0.2631, 0.3935, 0.733, 1.493, 2.759", \
-            "0.4481, 0.5134, 0.6674, 1.007, 1.766, 3.032", \
-            "0.6422, 0.7297, 0.9369, 1.301, 2.06, 3.325" \
+            "0.1293, 0.1673, 0.2985, 0.6384, 1.398, 2.663", \
+            "0.1943, 0.2315, 0.3624, 0.703, 1.463, 2.729", \
+            "0.3207, 0.3646, 0.4936, 0.8332, 1.594, 2.86", \
+            "0.4098, 0.4641, 0.5988, 0.9367, 1.697, 2.963" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04224, 0.08865, 0.2629, 0.7274, 1.773, 3.514", \
-            "0.04438, 0.08955, 0.2632, 0.7277, 1.773, 3.514", \
-            "0.05884, 0.09696, 0.2648, 0.7281, 1.773, 3.514", \
-            "0.1169, 0.1597, 0.296, 0.7333, 1.774, 3.515", \
-            "0.1735, 0.2306, 0.3765, 0.7642, 1.778, 3.516" \
+            "0.04332, 0.08911, 0.2632, 0.7277, 1.773, 3.514", \
+            "0.04878, 0.09127, 0.264, 0.7279, 1.773, 3.514", \
+            "0.07632, 0.1096, 0.2682, 0.7298, 1.774, 3.515", \
+            "0.1033, 0.1381, 0.2788, 0.7332, 1.775, 3.516" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09131, 0.1188, 0.207, 0.4359, 0.9485, 1.802", \
-            "0.1301, 0.1579, 0.247, 0.4764, 0.989, 1.843", \
-            "0.22, 0.2516, 0.3429, 0.5722, 1.085, 1.939", \
-            "0.4459, 0.4999, 0.6224, 0.8588, 1.371, 2.224", \
-            "0.6405, 0.7151, 0.8869, 1.166, 1.685, 2.538" \
+            "0.1281, 0.1557, 0.2446, 0.4745, 0.9871, 1.841", \
+            "0.1977, 0.2263, 0.3165, 0.5464, 1.059, 1.913", \
+            "0.3262, 0.3628, 0.4563, 0.6856, 1.199, 2.053", \
+            "0.4157, 0.4611, 0.5648, 0.7939, 1.307, 2.161" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03081, 0.05997, 0.1722, 0.4732, 1.15, 2.278", \
-            "0.03373, 0.06185, 0.1727, 0.4735, 1.15, 2.279", \
-            "0.04845, 0.0729, 0.1773, 0.4747, 1.15, 2.279", \
-            "0.1058, 0.1357, 0.2224, 0.4886, 1.154, 2.28", \
-            "0.1643, 0.2061, 0.3074, 0.5427, 1.169, 2.284" \
+            "0.03249, 0.06103, 0.1727, 0.4733, 1.15, 2.279", \
+            "0.04028, 0.06594, 0.1747, 0.4742, 1.15, 2.279", \
+            "0.06892, 0.09048, 0.1841, 0.4776, 1.153, 2.28", \
+            "0.09659, 0.1199, 0.2022, 0.4831, 1.156, 2.282" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05601, 0.08992, 0.2157, 0.5511, 1.302, 2.555", \
-            "0.09429, 0.1347, 0.2638, 0.5982, 1.35, 2.602", \
-            "0.1681, 0.242, 0.4084, 0.7516, 1.504, 2.756", \
-            "0.1841, 0.3779, 0.7887, 1.26, 2.055, 3.313", \
-            "-0.003248, 0.3044, 1.033, 1.77, 2.702, 4.008" \
+            "0.09042, 0.1287, 0.257, 0.5912, 1.343, 2.595", \
+            "0.1405, 0.1962, 0.3475, 0.6891, 1.441, 2.693", \
+            "0.1793, 0.3021, 0.5708, 1.015, 1.813, 3.073", \
+            "0.1142, 0.313, 0.7252, 1.325, 2.248, 3.563" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04285, 0.08874, 0.2633, 0.7285, 1.775, 3.518", \
-            "0.05461, 0.09918, 0.2659, 0.7286, 1.775, 3.518", \
-            "0.1086, 0.1614, 0.3019, 0.7355, 1.776, 3.519", \
-            "0.2952, 0.4403, 0.5864, 0.8785, 1.825, 3.531", \
-            "0.4519, 0.6807, 1.033, 1.201, 2.007, 3.615" \
+            "0.05103, 0.09562, 0.2652, 0.7286, 1.775, 3.518", \
+            "0.08018, 0.1284, 0.2888, 0.7344, 1.775, 3.518", \
+            "0.1922, 0.263, 0.4424, 0.8545, 1.827, 3.532", \
+            "0.3265, 0.4224, 0.6421, 1.069, 1.995, 3.623" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.08643, 0.1112, 0.1975, 0.4256, 0.9379, 1.79", \
-            "0.1272, 0.1525, 0.2396, 0.4678, 0.9792, 1.831", \
-            "0.2105, 0.2385, 0.3272, 0.5559, 1.067, 1.92", \
-            "0.3908, 0.4355, 0.5439, 0.7778, 1.291, 2.144", \
-            "0.5189, 0.5864, 0.7335, 0.9932, 1.512, 2.367" \
+            "0.1239, 0.149, 0.2362, 0.4654, 0.9769, 1.829", \
+            "0.1856, 0.2122, 0.3001, 0.5288, 1.04, 1.892", \
+            "0.2951, 0.3284, 0.4213, 0.6507, 1.163, 2.016", \
+            "0.3699, 0.4116, 0.5139, 0.7458, 1.259, 2.112" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03046, 0.06023, 0.1723, 0.4735, 1.151, 2.28", \
-            "0.03149, 0.06114, 0.1729, 0.4739, 1.151, 2.28", \
-            "0.03689, 0.06532, 0.1748, 0.4745, 1.151, 2.28", \
-            "0.06554, 0.09503, 0.1936, 0.4796, 1.153, 2.281", \
-            "0.1039, 0.1401, 0.2408, 0.5048, 1.159, 2.283" \
+            "0.03118, 0.0609, 0.1728, 0.4738, 1.151, 2.28", \
+            "0.03412, 0.06295, 0.1738, 0.4741, 1.151, 2.28", \
+            "0.04684, 0.07386, 0.1776, 0.4755, 1.152, 2.281", \
+            "0.06175, 0.08913, 0.1868, 0.4778, 1.153, 2.282" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06177, 0.06177, 0.06177, 0.06177, 0.06177, 0.06177", \
-            "0.0945, 0.0945, 0.0945, 0.0945, 0.0945, 0.0945", \
-            "0.1419, 0.1419, 0.1419, 0.1419, 0.1419, 0.1419", \
-            "0.2669, 0.2669, 0.2669, 0.2669, 0.2669, 0.2669", \
-            "0.3686, 0.3686, 0.3686, 0.3686, 0.3686, 0.3686" \
+            "0.09431, 0.09431, 0.09431, 0.09431, 0.09431, 0.09431", \
+            "0.1355, 0.1355, 0.1355, 0.1355, 0.1355, 0.1355", \
+            "0.2091, 0.2091, 0.2091, 0.2091, 0.2091, 0.2091", \
+            "0.2595, 0.2595, 0.2595, 0.2595, 0.2595, 0.2595" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,21 +193,21 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03406, 0.03406, 0.03406, 0.03406, 0.03406, 0.03406", \
-            "0.05419, 0.05419, 0.05419, 0.05419, 0.05419, 0.05419", \
-            "0.0958, 0.0958, 0.0958, 0.0958, 0.0958, 0.0958", \
-            "0.2678, 0.2678, 0.2678, 0.2678, 0.2678, 0.2678", \
-            "0.4862, 0.4862, 0.4862, 0.4862, 0.4862, 0.4862" \
+            "0.05344, 0.05344, 0.05344, 0.05344, 0.05344, 0.05344", \
+            "0.09046, 0.09046, 0.09046, 0.09046, 0.09046, 0.09046", \
+            "0.2015, 0.2015, 0.2015, 0.2015, 0.2015, 0.2015", \
+            "0.3188, 0.3188, 0.3188, 0.3188, 0.3188, 0.3188" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03518, 0.03518, 0.03518, 0.03518, 0.03518, 0.03518", \
-            "0.03762, 0.03762, 0.03762, 0.03762, 0.03762, 0.03762", \
-            "0.03688, 0.03688, 0.03688, 0.03688, 0.03688, 0.03688", \
-            "0.0539, 0.0539, 0.0539, 0.0539, 0.0539, 0.0539", \
-            "0.1029, 0.1029, 0.1029, 0.1029, 0.1029, 0.1029" \
+            "0.03519, 0.03519, 0.03519, 0.03519, 0.03519, 0.03519", \
+            "0.03814, 0.03814, 0.03814, 0.03814, 0.03814, 0.03814", \
+            "0.03682, 0.03682, 0.03682, 0.03682, 0.03682, 0.03682", \
+            "0.0467, 0.0467, 0.0467, 0.0467, 0.0467, 0.0467", \
+            "0.06058, 0.06058, 0.06058, 0.06058, 0.06058, 0.06058" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03273, 0.03273, 0.03273, 0.03273, 0.03273, 0.03273", \
-            "0.07898, 0.07898, 0.07898, 0.07898, 0.07898, 0.07898", \
-            "0.2232, 0.2232, 0.2232, 0.2232, 0.2232, 0.2232", \
-            "0.8521, 0.8521, 0.8521, 0.8521, 0.8521, 0.8521", \
-            "1.759, 1.759, 1.759, 1.759, 1.759, 1.759" \
+            "0.08293, 0.08293, 0.08293, 0.08293, 0.08293, 0.08293", \
+            "0.2377, 0.2377, 0.2377, 0.2377, 0.2377, 0.2377", \
+            "0.8731, 0.8731, 0.8731, 0.8731, 0.8731, 0.8731", \
+            "1.718, 1.718, 1.718, 1.718, 1.718, 1.718" \
           );
         }
       }
@@ -229,21 +229,21 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.003942, 0.004269, 0.00453, 0.00461, 0.004273, 0.004274", \
-            "0.003456, 0.003704, 0.004059, 0.004331, 0.004374, 0.004388", \
-            "0.003465, 0.0036, 0.003891, 0.004134, 0.004231, 0.004266", \
-            "0.006294, 0.006276, 0.006454, 0.006715, 0.006912, 0.007009", \
-            "0.01164, 0.0114, 0.01135, 0.01156, 0.01177, 0.0119" \
+            "0.003451, 0.003699, 0.004014, 0.004286, 0.004323, 0.004336", \
+            "0.003422, 0.003579, 0.003867, 0.004109, 0.004196, 0.004228", \
+            "0.004739, 0.004793, 0.004977, 0.005194, 0.005345, 0.005417", \
+            "0.006979, 0.006957, 0.00706, 0.007255, 0.007423, 0.007518" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009006, 0.009328, 0.009502, 0.009539, 0.009431, 0.009439", \
-            "0.008584, 0.008862, 0.009174, 0.009283, 0.009338, 0.009371", \
-            "0.008552, 0.008723, 0.009044, 0.009254, 0.009335, 0.009365", \
-            "0.01125, 0.0112, 0.01142, 0.01174, 0.01194, 0.01202", \
-            "0.01676, 0.0165, 0.01639, 0.01667, 0.01694, 0.01707" \
+            "0.009006, 0.009327, 0.009502, 0.009539, 0.009431, 0.009439", \
+            "0.008577, 0.008851, 0.009133, 0.009205, 0.009241, 0.009255", \
+            "0.008551, 0.008749, 0.009065, 0.009237, 0.009303, 0.009335", \
+            "0.009856, 0.009903, 0.01013, 0.01038, 0.01051, 0.01058", \
+            "0.01211, 0.01207, 0.0122, 0.01243, 0.0126, 0.01267" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01242, 0.0124, 0.01247, 0.01206, 0.01232, 0.01231", \
-            "0.01212, 0.01212, 0.01209, 0.01212, 0.01212, 0.01211", \
-            "0.01235, 0.01234, 0.01235, 0.01233, 0.01233, 0.01233", \
-            "0.01577, 0.01553, 0.01533, 0.01532, 0.01532, 0.01532", \
-            "0.0212, 0.02111, 0.02028, 0.02016, 0.02014, 0.02013" \
+            "0.01211, 0.01211, 0.01213, 0.01217, 0.01217, 0.01217", \
+            "0.01225, 0.01225, 0.01223, 0.0123, 0.0123, 0.01231", \
+            "0.01367, 0.01366, 0.01366, 0.01367, 0.01367, 0.01367", \
+            "0.01594, 0.01592, 0.01592, 0.01592, 0.01592, 0.01592" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01242, 0.01242, 0.01241, 0.01217, 0.01226, 0.01226", \
-            "0.01213, 0.01213, 0.01211, 0.01197, 0.01197, 0.01197", \
-            "0.01229, 0.01229, 0.01229, 0.01229, 0.01229, 0.01229", \
-            "0.01494, 0.01495, 0.01497, 0.01498, 0.01498, 0.01498", \
-            "0.01955, 0.01956, 0.01958, 0.0196, 0.01962, 0.01962" \
+            "0.01211, 0.01211, 0.01207, 0.01194, 0.01194, 0.01193", \
+            "0.01225, 0.01225, 0.01224, 0.01232, 0.01232, 0.01232", \
+            "0.01365, 0.01365, 0.01366, 0.01364, 0.01364, 0.01364", \
+            "0.01588, 0.01588, 0.01589, 0.01587, 0.01589, 0.01589" \
           );
         }
       }

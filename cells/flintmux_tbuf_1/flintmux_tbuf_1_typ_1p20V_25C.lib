@@ -84,10 +84,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06179, 0.08672, 0.1698, 0.3849, 0.8688, 1.672", \
-            "0.09652, 0.1207, 0.2043, 0.4209, 0.9035, 1.707", \
-            "0.1675, 0.1959, 0.2792, 0.4954, 0.9784, 1.782", \
-            "0.3378, 0.3856, 0.5016, 0.724, 1.207, 2.01", \
-            "0.4534, 0.515, 0.6716, 0.9366, 1.426, 2.229" \
+            "0.0905, 0.1146, 0.1984, 0.4149, 0.8981, 1.702", \
+            "0.1366, 0.1605, 0.2435, 0.4602, 0.9434, 1.747", \
+            "0.2196, 0.2506, 0.3337, 0.5494, 1.032, 1.837", \
+            "0.2781, 0.316, 0.4071, 0.6229, 1.106, 1.91" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02726, 0.05705, 0.1694, 0.4689, 1.143, 2.266", \
-            "0.03, 0.05822, 0.1698, 0.4692, 1.143, 2.266", \
-            "0.04533, 0.06874, 0.1721, 0.4696, 1.143, 2.266", \
-            "0.09026, 0.124, 0.2165, 0.4817, 1.145, 2.266", \
-            "0.1343, 0.1773, 0.2921, 0.5355, 1.158, 2.268" \
+            "0.02844, 0.0576, 0.1697, 0.469, 1.143, 2.266", \
+            "0.03458, 0.06014, 0.1705, 0.4697, 1.143, 2.266", \
+            "0.05588, 0.07818, 0.1752, 0.4716, 1.144, 2.266", \
+            "0.07549, 0.1009, 0.188, 0.4765, 1.146, 2.267" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06057, 0.07763, 0.1313, 0.2696, 0.5807, 1.097", \
-            "0.09479, 0.1124, 0.167, 0.3065, 0.6163, 1.132", \
-            "0.1648, 0.1873, 0.2454, 0.384, 0.6935, 1.209", \
-            "0.3351, 0.3751, 0.4686, 0.628, 0.9405, 1.455", \
-            "0.4316, 0.4857, 0.616, 0.825, 1.162, 1.68" \
+            "0.09118, 0.1084, 0.163, 0.3024, 0.6119, 1.128", \
+            "0.139, 0.1578, 0.213, 0.3525, 0.6625, 1.178", \
+            "0.2222, 0.2478, 0.3085, 0.4476, 0.7574, 1.273", \
+            "0.2793, 0.3107, 0.3821, 0.5244, 0.8354, 1.351" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01922, 0.03686, 0.105, 0.2881, 0.7005, 1.387", \
-            "0.02275, 0.03934, 0.106, 0.2888, 0.7005, 1.387", \
-            "0.03725, 0.05227, 0.1117, 0.2909, 0.701, 1.387", \
-            "0.08349, 0.1067, 0.1667, 0.3173, 0.7079, 1.389", \
-            "0.1293, 0.1612, 0.2404, 0.3903, 0.7429, 1.4" \
+            "0.02131, 0.03825, 0.1055, 0.2888, 0.7005, 1.387", \
+            "0.02895, 0.04371, 0.1077, 0.2898, 0.7008, 1.387", \
+            "0.05093, 0.06535, 0.1186, 0.2929, 0.703, 1.389", \
+            "0.07162, 0.0882, 0.1381, 0.3025, 0.7074, 1.391" \
           );
         }
       }
@@ -132,11 +132,11 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.0391, 0.06119, 0.142, 0.3571, 0.8391, 1.642", \
-            "0.07075, 0.101, 0.1878, 0.4034, 0.8854, 1.689", \
-            "0.1063, 0.1697, 0.3042, 0.5363, 1.021, 1.824", \
-            "0.009172, 0.1629, 0.5373, 0.9418, 1.502, 2.325", \
-            "-0.4365, -0.1743, 0.4677, 1.227, 1.968, 2.875" \
+            "0.03911, 0.06119, 0.142, 0.3571, 0.8391, 1.642", \
+            "0.06459, 0.09172, 0.1766, 0.3915, 0.8734, 1.677", \
+            "0.09129, 0.1357, 0.2475, 0.4771, 0.9616, 1.765", \
+            "0.0623, 0.1654, 0.3861, 0.7261, 1.283, 2.109", \
+            "-0.07307, 0.09365, 0.4376, 0.9233, 1.613, 2.523" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,21 +144,21 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02814, 0.05746, 0.1696, 0.4694, 1.144, 2.268", \
-            "0.0421, 0.07121, 0.1748, 0.4701, 1.144, 2.268", \
-            "0.09402, 0.138, 0.2236, 0.485, 1.146, 2.268", \
-            "0.2253, 0.3431, 0.5373, 0.6843, 1.239, 2.302", \
-            "0.3321, 0.4813, 0.9018, 1.116, 1.491, 2.45" \
+            "0.03699, 0.06596, 0.1732, 0.4699, 1.144, 2.268", \
+            "0.0654, 0.0992, 0.2039, 0.4833, 1.146, 2.268", \
+            "0.1644, 0.2186, 0.3503, 0.6239, 1.234, 2.305", \
+            "0.2784, 0.3538, 0.5258, 0.8284, 1.43, 2.45" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.05716, 0.07247, 0.1249, 0.2632, 0.5766, 1.093", \
-            "0.0912, 0.1072, 0.1602, 0.3001, 0.6093, 1.125", \
-            "0.1509, 0.17, 0.2258, 0.3647, 0.6743, 1.19", \
-            "0.2722, 0.3075, 0.3873, 0.5382, 0.8505, 1.367", \
-            "0.3095, 0.3653, 0.4826, 0.6678, 0.9954, 1.515" \
+            "0.05717, 0.07247, 0.1249, 0.2632, 0.5766, 1.093", \
+            "0.08624, 0.102, 0.1551, 0.2952, 0.6047, 1.12", \
+            "0.1267, 0.144, 0.198, 0.3374, 0.6471, 1.163", \
+            "0.1954, 0.2187, 0.2787, 0.4188, 0.7291, 1.245", \
+            "0.24, 0.2702, 0.3396, 0.4839, 0.7962, 1.313" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01881, 0.03693, 0.105, 0.2883, 0.7007, 1.388", \
-            "0.02004, 0.03805, 0.1057, 0.2886, 0.7008, 1.388", \
-            "0.02587, 0.04304, 0.1079, 0.2899, 0.7011, 1.388", \
-            "0.05251, 0.07321, 0.1346, 0.3013, 0.704, 1.389", \
-            "0.08664, 0.1145, 0.1839, 0.3405, 0.7205, 1.394" \
+            "0.01963, 0.03769, 0.1054, 0.2889, 0.7007, 1.388", \
+            "0.02258, 0.03994, 0.1064, 0.2894, 0.7009, 1.388", \
+            "0.03347, 0.0503, 0.1117, 0.2907, 0.7019, 1.389", \
+            "0.04556, 0.06324, 0.1218, 0.2955, 0.7041, 1.389" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04172, 0.04172, 0.04172, 0.04172, 0.04172, 0.04172", \
-            "0.06773, 0.06773, 0.06773, 0.06773, 0.06773, 0.06773", \
-            "0.1063, 0.1063, 0.1063, 0.1063, 0.1063, 0.1063", \
-            "0.2044, 0.2044, 0.2044, 0.2044, 0.2044, 0.2044", \
-            "0.2656, 0.2656, 0.2656, 0.2656, 0.2656, 0.2656" \
+            "0.06692, 0.06692, 0.06692, 0.06692, 0.06692, 0.06692", \
+            "0.09383, 0.09383, 0.09383, 0.09383, 0.09383, 0.09383", \
+            "0.1443, 0.1443, 0.1443, 0.1443, 0.1443, 0.1443", \
+            "0.1774, 0.1774, 0.1774, 0.1774, 0.1774, 0.1774" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02239, 0.02239, 0.02239, 0.02239, 0.02239, 0.02239", \
-            "0.04029, 0.04029, 0.04029, 0.04029, 0.04029, 0.04029", \
-            "0.08062, 0.08062, 0.08062, 0.08062, 0.08062, 0.08062", \
-            "0.2429, 0.2429, 0.2429, 0.2429, 0.2429, 0.2429", \
-            "0.4558, 0.4558, 0.4558, 0.4558, 0.4558, 0.4558" \
+            "0.03954, 0.03954, 0.03954, 0.03954, 0.03954, 0.03954", \
+            "0.06858, 0.06858, 0.06858, 0.06858, 0.06858, 0.06858", \
+            "0.1592, 0.1592, 0.1592, 0.1592, 0.1592, 0.1592", \
+            "0.2559, 0.2559, 0.2559, 0.2559, 0.2559, 0.2559" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02365, 0.02365, 0.02365, 0.02365, 0.02365, 0.02365", \
-            "0.02534, 0.02534, 0.02534, 0.02534, 0.02534, 0.02534", \
-            "0.03704, 0.03704, 0.03704, 0.03704, 0.03704, 0.03704", \
-            "0.1884, 0.1884, 0.1884, 0.1884, 0.1884, 0.1884", \
-            "0.4933, 0.4933, 0.4933, 0.4933, 0.4933, 0.4933" \
+            "0.02571, 0.02571, 0.02571, 0.02571, 0.02571, 0.02571", \
+            "0.03418, 0.03418, 0.03418, 0.03418, 0.03418, 0.03418", \
+            "0.07288, 0.07288, 0.07288, 0.07288, 0.07288, 0.07288", \
+            "0.1249, 0.1249, 0.1249, 0.1249, 0.1249, 0.1249" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02443, 0.02443, 0.02443, 0.02443, 0.02443, 0.02443", \
-            "0.07045, 0.07045, 0.07045, 0.07045, 0.07045, 0.07045", \
-            "0.2249, 0.2249, 0.2249, 0.2249, 0.2249, 0.2249", \
-            "0.9824, 0.9824, 0.9824, 0.9824, 0.9824, 0.9824", \
-            "2.158, 2.158, 2.158, 2.158, 2.158, 2.158" \
+            "0.07444, 0.07444, 0.07444, 0.07444, 0.07444, 0.07444", \
+            "0.2322, 0.2322, 0.2322, 0.2322, 0.2322, 0.2322", \
+            "0.8668, 0.8668, 0.8668, 0.8668, 0.8668, 0.8668", \
+            "1.712, 1.712, 1.712, 1.712, 1.712, 1.712" \
           );
         }
       }
@@ -229,21 +229,21 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0046, 0.005021, 0.005364, 0.00557, 0.005393, 0.005286", \
-            "0.004076, 0.004346, 0.00479, 0.005238, 0.005242, 0.005257", \
-            "0.004945, 0.005071, 0.005411, 0.00573, 0.005923, 0.00599", \
-            "0.01374, 0.01349, 0.01353, 0.01384, 0.01412, 0.01429", \
-            "0.02748, 0.02686, 0.02629, 0.02628, 0.02646, 0.02662" \
+            "0.004081, 0.004366, 0.004802, 0.005487, 0.005522, 0.005551", \
+            "0.004503, 0.004662, 0.005009, 0.005255, 0.00545, 0.005506", \
+            "0.008167, 0.008163, 0.008329, 0.008605, 0.008847, 0.008963", \
+            "0.01385, 0.0137, 0.01373, 0.01393, 0.01414, 0.01428" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01119, 0.0116, 0.01188, 0.01195, 0.01123, 0.01207", \
-            "0.01074, 0.01107, 0.01148, 0.01184, 0.01192, 0.01196", \
-            "0.01151, 0.01166, 0.01206, 0.01239, 0.01253, 0.01256", \
-            "0.02046, 0.02014, 0.02015, 0.02058, 0.02091, 0.02107", \
-            "0.03464, 0.03403, 0.03336, 0.03334, 0.03366, 0.03386" \
+            "0.01119, 0.0116, 0.01188, 0.01196, 0.01123, 0.01207", \
+            "0.01076, 0.01109, 0.01148, 0.01196, 0.01221, 0.01219", \
+            "0.01126, 0.01145, 0.01185, 0.01216, 0.01219, 0.01227", \
+            "0.01511, 0.01509, 0.01532, 0.01565, 0.0158, 0.01592", \
+            "0.02101, 0.02079, 0.02083, 0.0211, 0.02134, 0.02146" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01572, 0.01572, 0.01567, 0.01536, 0.01567, 0.01566", \
-            "0.01553, 0.01553, 0.01559, 0.01565, 0.01565, 0.01564", \
-            "0.01692, 0.01683, 0.01681, 0.01685, 0.01685, 0.01685", \
-            "0.0265, 0.02633, 0.02534, 0.02519, 0.02517, 0.02516", \
-            "0.03958, 0.03973, 0.03851, 0.03719, 0.03708, 0.03706" \
+            "0.01552, 0.01551, 0.01566, 0.01596, 0.01595, 0.01595", \
+            "0.01622, 0.01621, 0.01621, 0.01611, 0.01611, 0.01611", \
+            "0.02018, 0.02017, 0.02016, 0.02018, 0.02018, 0.02018", \
+            "0.02595, 0.02594, 0.02591, 0.0259, 0.0259, 0.0259" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01566, 0.01566, 0.01564, 0.01546, 0.0151, 0.01516", \
-            "0.01546, 0.01546, 0.01551, 0.01582, 0.01586, 0.01586", \
-            "0.01653, 0.01654, 0.01655, 0.01658, 0.01664, 0.01664", \
-            "0.0244, 0.02442, 0.02445, 0.02446, 0.0245, 0.0245", \
-            "0.03597, 0.03598, 0.03601, 0.03607, 0.03611, 0.03612" \
+            "0.01546, 0.01546, 0.01546, 0.01588, 0.01601, 0.01602", \
+            "0.01614, 0.01615, 0.01616, 0.01602, 0.01591, 0.01591", \
+            "0.02005, 0.02005, 0.02004, 0.02, 0.02007, 0.02007", \
+            "0.02577, 0.02578, 0.02578, 0.02578, 0.0258, 0.02581" \
           );
         }
       }

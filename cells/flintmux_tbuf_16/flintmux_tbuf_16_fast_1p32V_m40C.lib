@@ -84,10 +84,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.06586, 0.08564, 0.1387, 0.27, 0.5644, 1.054", \
-            "0.1041, 0.127, 0.1819, 0.3137, 0.608, 1.098", \
-            "0.1827, 0.2193, 0.2864, 0.4194, 0.7135, 1.203", \
-            "0.3931, 0.478, 0.6134, 0.7804, 1.08, 1.57", \
-            "0.5447, 0.6808, 0.8832, 1.11, 1.439, 1.937" \
+            "0.09661, 0.1181, 0.1723, 0.3042, 0.5986, 1.088", \
+            "0.1402, 0.1661, 0.2226, 0.3548, 0.6492, 1.139", \
+            "0.2255, 0.265, 0.3354, 0.4696, 0.7638, 1.254", \
+            "0.2911, 0.3437, 0.4326, 0.5753, 0.8734, 1.364" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01935, 0.03775, 0.1064, 0.2966, 0.7277, 1.446", \
-            "0.02668, 0.04348, 0.1089, 0.2974, 0.7278, 1.446", \
-            "0.04871, 0.06844, 0.1222, 0.3008, 0.7289, 1.447", \
-            "0.117, 0.1559, 0.2065, 0.34, 0.7394, 1.45", \
-            "0.191, 0.2398, 0.2975, 0.4167, 0.7796, 1.466" \
+            "0.024, 0.04131, 0.108, 0.2972, 0.7279, 1.446", \
+            "0.03394, 0.04984, 0.1116, 0.2986, 0.7284, 1.446", \
+            "0.05968, 0.07808, 0.1299, 0.3045, 0.731, 1.448", \
+            "0.08497, 0.1071, 0.1578, 0.3194, 0.739, 1.452" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.07103, 0.09003, 0.1352, 0.2373, 0.4622, 0.8358", \
-            "0.1051, 0.126, 0.1735, 0.2769, 0.5014, 0.8748", \
-            "0.1819, 0.212, 0.2709, 0.3778, 0.6031, 0.9764", \
-            "0.4125, 0.4851, 0.6088, 0.7586, 0.9967, 1.372", \
-            "0.5972, 0.7222, 0.908, 1.111, 1.384, 1.774" \
+            "0.09994, 0.12, 0.1667, 0.2695, 0.4943, 0.8678", \
+            "0.1447, 0.1681, 0.2176, 0.3217, 0.547, 0.9205", \
+            "0.2329, 0.2668, 0.3289, 0.4374, 0.663, 1.037", \
+            "0.3021, 0.3469, 0.4247, 0.5436, 0.7744, 1.15" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02027, 0.03514, 0.08464, 0.2196, 0.5301, 1.049", \
-            "0.02593, 0.0403, 0.0882, 0.221, 0.5304, 1.049", \
-            "0.04393, 0.06133, 0.104, 0.2284, 0.5333, 1.05", \
-            "0.1065, 0.1423, 0.1899, 0.2816, 0.5527, 1.057", \
-            "0.1787, 0.223, 0.2699, 0.355, 0.6044, 1.084" \
+            "0.02409, 0.03844, 0.0868, 0.2207, 0.5304, 1.049", \
+            "0.03326, 0.04697, 0.09197, 0.2235, 0.5317, 1.049", \
+            "0.0565, 0.07302, 0.1125, 0.2329, 0.5359, 1.053", \
+            "0.07993, 0.09958, 0.1395, 0.2518, 0.5469, 1.058" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.08638, 0.1054, 0.1577, 0.2894, 0.5858, 1.074", \
-            "0.1121, 0.1312, 0.1837, 0.318, 0.611, 1.099", \
-            "0.1553, 0.1747, 0.2272, 0.3589, 0.6518, 1.14", \
-            "0.2532, 0.2755, 0.3298, 0.4606, 0.7534, 1.242", \
-            "0.31, 0.3366, 0.3939, 0.5256, 0.8185, 1.306" \
+            "0.1104, 0.1295, 0.1822, 0.3159, 0.6091, 1.097", \
+            "0.1432, 0.1625, 0.2151, 0.3467, 0.6396, 1.128", \
+            "0.204, 0.2243, 0.2775, 0.409, 0.702, 1.19", \
+            "0.2466, 0.2687, 0.3229, 0.4544, 0.7472, 1.235" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01977, 0.03819, 0.1065, 0.2966, 0.7278, 1.446", \
-            "0.0199, 0.03838, 0.1067, 0.2971, 0.7278, 1.446", \
-            "0.02068, 0.03891, 0.1069, 0.297, 0.7279, 1.446", \
-            "0.02638, 0.04356, 0.1089, 0.2975, 0.7279, 1.446", \
-            "0.03423, 0.05081, 0.1125, 0.2984, 0.7282, 1.446" \
+            "0.01992, 0.0384, 0.1068, 0.2969, 0.7277, 1.446", \
+            "0.02028, 0.03865, 0.1069, 0.2971, 0.7279, 1.446", \
+            "0.02274, 0.04045, 0.1075, 0.2971, 0.7279, 1.446", \
+            "0.0261, 0.04326, 0.1087, 0.2974, 0.7279, 1.446" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.07468, 0.09326, 0.1382, 0.2403, 0.4654, 0.8394", \
-            "0.104, 0.1242, 0.1704, 0.2724, 0.4973, 0.8704", \
-            "0.165, 0.1936, 0.2477, 0.3524, 0.577, 0.9499", \
-            "0.3185, 0.3791, 0.4765, 0.6108, 0.8438, 1.217", \
-            "0.408, 0.5, 0.6471, 0.8334, 1.103, 1.489" \
+            "0.09936, 0.1191, 0.1651, 0.2672, 0.4922, 0.8653", \
+            "0.1349, 0.1583, 0.2078, 0.3116, 0.5362, 0.9093", \
+            "0.2079, 0.2422, 0.3042, 0.4142, 0.64, 1.013", \
+            "0.2616, 0.306, 0.3821, 0.5031, 0.7364, 1.112" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02111, 0.03607, 0.08503, 0.2196, 0.5302, 1.049", \
-            "0.02448, 0.03899, 0.08686, 0.2205, 0.5302, 1.049", \
-            "0.04103, 0.05465, 0.0973, 0.2248, 0.5317, 1.049", \
-            "0.09838, 0.1189, 0.1602, 0.2651, 0.5465, 1.054", \
-            "0.1557, 0.1851, 0.241, 0.3454, 0.602, 1.081" \
+            "0.0236, 0.03827, 0.08652, 0.2204, 0.5302, 1.049", \
+            "0.03128, 0.04545, 0.09165, 0.223, 0.5312, 1.049", \
+            "0.05345, 0.06825, 0.1107, 0.2334, 0.5355, 1.052", \
+            "0.07466, 0.09114, 0.134, 0.2527, 0.5487, 1.058" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03205, 0.03205, 0.03205, 0.03205, 0.03205, 0.03205", \
-            "0.06529, 0.06529, 0.06529, 0.06529, 0.06529, 0.06529", \
-            "0.1255, 0.1255, 0.1255, 0.1255, 0.1255, 0.1255", \
-            "0.2448, 0.2448, 0.2448, 0.2448, 0.2448, 0.2448", \
-            "0.2897, 0.2897, 0.2897, 0.2897, 0.2897, 0.2897" \
+            "0.06048, 0.06048, 0.06048, 0.06048, 0.06048, 0.06048", \
+            "0.0956, 0.0956, 0.0956, 0.0956, 0.0956, 0.0956", \
+            "0.1534, 0.1534, 0.1534, 0.1534, 0.1534, 0.1534", \
+            "0.1898, 0.1898, 0.1898, 0.1898, 0.1898, 0.1898" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01937, 0.01937, 0.01937, 0.01937, 0.01937, 0.01937", \
-            "0.04864, 0.04864, 0.04864, 0.04864, 0.04864, 0.04864", \
-            "0.1286, 0.1286, 0.1286, 0.1286, 0.1286, 0.1286", \
-            "0.4145, 0.4145, 0.4145, 0.4145, 0.4145, 0.4145", \
-            "0.7718, 0.7718, 0.7718, 0.7718, 0.7718, 0.7718" \
+            "0.04413, 0.04413, 0.04413, 0.04413, 0.04413, 0.04413", \
+            "0.09687, 0.09687, 0.09687, 0.09687, 0.09687, 0.09687", \
+            "0.2614, 0.2614, 0.2614, 0.2614, 0.2614, 0.2614", \
+            "0.4502, 0.4502, 0.4502, 0.4502, 0.4502, 0.4502" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.05676, 0.05676, 0.05676, 0.05676, 0.05676, 0.05676", \
-            "0.08214, 0.08214, 0.08214, 0.08214, 0.08214, 0.08214", \
-            "0.1288, 0.1288, 0.1288, 0.1288, 0.1288, 0.1288", \
-            "0.2338, 0.2338, 0.2338, 0.2338, 0.2338, 0.2338", \
-            "0.3099, 0.3099, 0.3099, 0.3099, 0.3099, 0.3099" \
+            "0.08044, 0.08044, 0.08044, 0.08044, 0.08044, 0.08044", \
+            "0.1145, 0.1145, 0.1145, 0.1145, 0.1145, 0.1145", \
+            "0.1786, 0.1786, 0.1786, 0.1786, 0.1786, 0.1786", \
+            "0.2249, 0.2249, 0.2249, 0.2249, 0.2249, 0.2249" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02435, 0.02435, 0.02435, 0.02435, 0.02435, 0.02435", \
-            "0.02801, 0.02801, 0.02801, 0.02801, 0.02801, 0.02801", \
-            "0.0427, 0.0427, 0.0427, 0.0427, 0.0427, 0.0427", \
-            "0.09181, 0.09181, 0.09181, 0.09181, 0.09181, 0.09181", \
-            "0.143, 0.143, 0.143, 0.143, 0.143, 0.143" \
+            "0.02736, 0.02736, 0.02736, 0.02736, 0.02736, 0.02736", \
+            "0.03623, 0.03623, 0.03623, 0.03623, 0.03623, 0.03623", \
+            "0.06298, 0.06298, 0.06298, 0.06298, 0.06298, 0.06298", \
+            "0.08851, 0.08851, 0.08851, 0.08851, 0.08851, 0.08851" \
           );
         }
       }
@@ -229,21 +229,21 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.04596, 0.04923, 0.052, 0.05322, 0.05253, 0.05238", \
-            "0.04354, 0.04542, 0.04856, 0.05046, 0.051, 0.05121", \
-            "0.05986, 0.06028, 0.06269, 0.0654, 0.06702, 0.06766", \
-            "0.1652, 0.1645, 0.166, 0.1693, 0.1722, 0.1739", \
-            "0.315, 0.3144, 0.3154, 0.3186, 0.3221, 0.3245" \
+            "0.04331, 0.04542, 0.04855, 0.05021, 0.05088, 0.05107", \
+            "0.04979, 0.05071, 0.05306, 0.05538, 0.05625, 0.05671", \
+            "0.08925, 0.08911, 0.09037, 0.09246, 0.09408, 0.09497", \
+            "0.1463, 0.146, 0.147, 0.1489, 0.1507, 0.1518" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.08212, 0.08594, 0.08891, 0.08973, 0.08952, 0.09003", \
-            "0.08122, 0.08295, 0.08624, 0.08805, 0.08933, 0.08963", \
-            "0.09899, 0.09757, 0.09939, 0.1019, 0.1034, 0.1041", \
-            "0.2045, 0.2024, 0.2031, 0.2067, 0.2103, 0.2123", \
-            "0.3543, 0.3537, 0.3549, 0.358, 0.3626, 0.3656" \
+            "0.08212, 0.08593, 0.08889, 0.08973, 0.08952, 0.08997", \
+            "0.08089, 0.08296, 0.0863, 0.08799, 0.08973, 0.08995", \
+            "0.08977, 0.08963, 0.09204, 0.09424, 0.09539, 0.09598", \
+            "0.1324, 0.1301, 0.1312, 0.1333, 0.1351, 0.136", \
+            "0.19, 0.1875, 0.1884, 0.1904, 0.1926, 0.1938" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.08125, 0.08127, 0.08127, 0.08054, 0.08062, 0.08062", \
-            "0.081, 0.08104, 0.08092, 0.08247, 0.08311, 0.08314", \
-            "0.08697, 0.08699, 0.0871, 0.0875, 0.08758, 0.08758", \
-            "0.124, 0.1238, 0.1236, 0.1228, 0.1227, 0.1232", \
-            "0.1785, 0.1783, 0.1784, 0.1782, 0.178, 0.1779" \
+            "0.08101, 0.08102, 0.08128, 0.08193, 0.08255, 0.08256", \
+            "0.08545, 0.08552, 0.08573, 0.08435, 0.08495, 0.08493", \
+            "0.1092, 0.1091, 0.109, 0.1098, 0.1099, 0.11", \
+            "0.143, 0.143, 0.1429, 0.1423, 0.1436, 0.1436" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.08516, 0.08519, 0.08521, 0.08489, 0.08445, 0.08464", \
-            "0.0849, 0.08491, 0.08492, 0.08554, 0.08577, 0.08577", \
-            "0.09837, 0.09858, 0.09887, 0.09905, 0.09931, 0.09932", \
-            "0.1882, 0.1888, 0.1904, 0.192, 0.193, 0.1934", \
-            "0.3212, 0.3217, 0.323, 0.3248, 0.327, 0.3283" \
+            "0.08476, 0.08478, 0.08482, 0.0854, 0.08599, 0.08599", \
+            "0.0921, 0.09202, 0.0921, 0.09229, 0.09271, 0.09271", \
+            "0.1345, 0.1344, 0.1347, 0.1347, 0.135, 0.135", \
+            "0.1953, 0.1951, 0.1955, 0.1956, 0.196, 0.1961" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.1452, 0.19, 0.3168, 0.6406, 1.367, 2.578", \
             "0.1948, 0.2413, 0.3697, 0.6935, 1.42, 2.63", \
-            "0.3176, 0.3766, 0.5106, 0.8349, 1.561, 2.771", \
-            "0.6367, 0.752, 0.9501, 1.283, 2.008, 3.218", \
-            "0.942, 1.114, 1.41, 1.798, 2.526, 3.734" \
+            "0.2777, 0.3287, 0.459, 0.7836, 1.51, 2.72", \
+            "0.4497, 0.5197, 0.6604, 0.9846, 1.711, 2.921", \
+            "0.5785, 0.6684, 0.8286, 1.153, 1.878, 3.088" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -96,9 +96,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.04255, 0.08629, 0.2536, 0.7142, 1.754, 3.487", \
             "0.04798, 0.09009, 0.2549, 0.7144, 1.754, 3.487", \
-            "0.07401, 0.1107, 0.2627, 0.7161, 1.754, 3.487", \
-            "0.1622, 0.2175, 0.3352, 0.7333, 1.759, 3.489", \
-            "0.2484, 0.3337, 0.4701, 0.7933, 1.77, 3.493" \
+            "0.05953, 0.09839, 0.2584, 0.7154, 1.754, 3.487", \
+            "0.1001, 0.1351, 0.2736, 0.7202, 1.757, 3.488", \
+            "0.1384, 0.1774, 0.2997, 0.7269, 1.76, 3.491" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -107,9 +107,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.1657, 0.2103, 0.3189, 0.5715, 1.132, 2.063", \
             "0.2043, 0.25, 0.36, 0.613, 1.173, 2.105", \
-            "0.3174, 0.3713, 0.4888, 0.7446, 1.304, 2.236", \
-            "0.6315, 0.7238, 0.8968, 1.174, 1.736, 2.667", \
-            "0.9587, 1.095, 1.354, 1.704, 2.279, 3.211" \
+            "0.2894, 0.3379, 0.451, 0.7053, 1.265, 2.197", \
+            "0.4666, 0.5301, 0.6549, 0.9118, 1.473, 2.405", \
+            "0.5999, 0.6777, 0.8203, 1.081, 1.641, 2.573" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -118,9 +118,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.04734, 0.08243, 0.2012, 0.5278, 1.276, 2.525", \
             "0.05128, 0.08566, 0.2032, 0.5283, 1.276, 2.525", \
-            "0.0727, 0.1043, 0.2148, 0.5325, 1.277, 2.525", \
-            "0.1495, 0.1973, 0.2957, 0.568, 1.289, 2.53", \
-            "0.233, 0.3063, 0.4311, 0.659, 1.315, 2.539" \
+            "0.06175, 0.09379, 0.2079, 0.5301, 1.276, 2.525", \
+            "0.1012, 0.1309, 0.2297, 0.5401, 1.282, 2.528", \
+            "0.1368, 0.1712, 0.2601, 0.5517, 1.288, 2.533" \
           );
         }
       }
@@ -134,9 +134,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.1961, 0.2379, 0.3573, 0.6639, 1.348, 2.487", \
             "0.2338, 0.2758, 0.396, 0.7018, 1.385, 2.525", \
-            "0.3167, 0.3588, 0.4785, 0.7832, 1.467, 2.606", \
-            "0.5071, 0.5509, 0.6712, 0.9757, 1.659, 2.799", \
-            "0.6816, 0.7295, 0.8521, 1.156, 1.84, 2.979" \
+            "0.3073, 0.3494, 0.4692, 0.7741, 1.458, 2.597", \
+            "0.4484, 0.4911, 0.6112, 0.9159, 1.6, 2.739", \
+            "0.5552, 0.5996, 0.7204, 1.025, 1.708, 2.848" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -145,9 +145,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.04559, 0.08917, 0.2546, 0.7143, 1.754, 3.488", \
             "0.0457, 0.0894, 0.2551, 0.7144, 1.754, 3.488", \
-            "0.04621, 0.08962, 0.2553, 0.7143, 1.754, 3.488", \
-            "0.05014, 0.09256, 0.2558, 0.7144, 1.754, 3.488", \
-            "0.05879, 0.09965, 0.2589, 0.7149, 1.754, 3.488" \
+            "0.04609, 0.08964, 0.2552, 0.7143, 1.754, 3.488", \
+            "0.04796, 0.09094, 0.2557, 0.7143, 1.754, 3.487", \
+            "0.05165, 0.09373, 0.2564, 0.7146, 1.754, 3.488" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -156,9 +156,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.175, 0.2184, 0.3253, 0.5746, 1.126, 2.044", \
             "0.213, 0.2568, 0.3644, 0.6131, 1.164, 2.082", \
-            "0.3237, 0.3728, 0.4845, 0.7339, 1.285, 2.202", \
-            "0.6062, 0.6918, 0.8391, 1.1, 1.651, 2.568", \
-            "0.8692, 1.002, 1.212, 1.507, 2.062, 2.978" \
+            "0.2938, 0.3409, 0.4512, 0.7003, 1.251, 2.169", \
+            "0.458, 0.5202, 0.6445, 0.8982, 1.45, 2.367", \
+            "0.5822, 0.661, 0.8034, 1.064, 1.615, 2.532" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -167,9 +167,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.05061, 0.08562, 0.2027, 0.5281, 1.276, 2.525", \
             "0.05185, 0.08669, 0.2033, 0.5282, 1.276, 2.525", \
-            "0.06426, 0.09695, 0.2096, 0.5302, 1.276, 2.525", \
-            "0.1407, 0.1703, 0.26, 0.55, 1.282, 2.527", \
-            "0.2321, 0.2718, 0.3543, 0.5995, 1.296, 2.533" \
+            "0.05925, 0.09284, 0.2072, 0.5295, 1.276, 2.525", \
+            "0.09261, 0.124, 0.2289, 0.5391, 1.28, 2.527", \
+            "0.1293, 0.1612, 0.2574, 0.5519, 1.286, 2.531" \
           );
         }
       }
@@ -183,9 +183,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.05665, 0.05665, 0.05665, 0.05665, 0.05665, 0.05665", \
             "0.1006, 0.1006, 0.1006, 0.1006, 0.1006, 0.1006", \
-            "0.1935, 0.1935, 0.1935, 0.1935, 0.1935, 0.1935", \
-            "0.4187, 0.4187, 0.4187, 0.4187, 0.4187, 0.4187", \
-            "0.5986, 0.5986, 0.5986, 0.5986, 0.5986, 0.5986" \
+            "0.1716, 0.1716, 0.1716, 0.1716, 0.1716, 0.1716", \
+            "0.3008, 0.3008, 0.3008, 0.3008, 0.3008, 0.3008", \
+            "0.3876, 0.3876, 0.3876, 0.3876, 0.3876, 0.3876" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -194,9 +194,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.03369, 0.03369, 0.03369, 0.03369, 0.03369, 0.03369", \
             "0.06162, 0.06162, 0.06162, 0.06162, 0.06162, 0.06162", \
-            "0.1471, 0.1471, 0.1471, 0.1471, 0.1471, 0.1471", \
-            "0.4529, 0.4529, 0.4529, 0.4529, 0.4529, 0.4529", \
-            "0.8196, 0.8196, 0.8196, 0.8196, 0.8196, 0.8196" \
+            "0.1269, 0.1269, 0.1269, 0.1269, 0.1269, 0.1269", \
+            "0.328, 0.328, 0.328, 0.328, 0.328, 0.328", \
+            "0.5419, 0.5419, 0.5419, 0.5419, 0.5419, 0.5419" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -205,9 +205,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.1144, 0.1144, 0.1144, 0.1144, 0.1144, 0.1144", \
             "0.1518, 0.1518, 0.1518, 0.1518, 0.1518, 0.1518", \
-            "0.2297, 0.2297, 0.2297, 0.2297, 0.2297, 0.2297", \
-            "0.4201, 0.4201, 0.4201, 0.4201, 0.4201, 0.4201", \
-            "0.5824, 0.5824, 0.5824, 0.5824, 0.5824, 0.5824" \
+            "0.221, 0.221, 0.221, 0.221, 0.221, 0.221", \
+            "0.3578, 0.3578, 0.3578, 0.3578, 0.3578, 0.3578", \
+            "0.458, 0.458, 0.458, 0.458, 0.458, 0.458" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -216,9 +216,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.05011, 0.05011, 0.05011, 0.05011, 0.05011, 0.05011", \
             "0.0527, 0.0527, 0.0527, 0.0527, 0.0527, 0.0527", \
-            "0.06587, 0.06587, 0.06587, 0.06587, 0.06587, 0.06587", \
-            "0.1279, 0.1279, 0.1279, 0.1279, 0.1279, 0.1279", \
-            "0.1966, 0.1966, 0.1966, 0.1966, 0.1966, 0.1966" \
+            "0.06197, 0.06197, 0.06197, 0.06197, 0.06197, 0.06197", \
+            "0.09979, 0.09979, 0.09979, 0.09979, 0.09979, 0.09979", \
+            "0.1386, 0.1386, 0.1386, 0.1386, 0.1386, 0.1386" \
           );
         }
       }
@@ -230,20 +230,20 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.03101, 0.03302, 0.03453, 0.03421, 0.03402, 0.03402", \
             "0.0285, 0.03014, 0.03198, 0.0328, 0.033, 0.03305", \
-            "0.02746, 0.02851, 0.03025, 0.03155, 0.03208, 0.03227", \
-            "0.03873, 0.0386, 0.03967, 0.04115, 0.04225, 0.04279", \
-            "0.06194, 0.06072, 0.06112, 0.06264, 0.06401, 0.06481" \
+            "0.02734, 0.02854, 0.03025, 0.0315, 0.03195, 0.03211", \
+            "0.03143, 0.03189, 0.03314, 0.03443, 0.03527, 0.03565", \
+            "0.03938, 0.0394, 0.04022, 0.04142, 0.04235, 0.04288" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05328, 0.05568, 0.05698, 0.05704, 0.05716, 0.05713", \
+            "0.05328, 0.05568, 0.05698, 0.05704, 0.05716, 0.05729", \
             "0.05097, 0.05302, 0.05489, 0.05566, 0.05584, 0.05593", \
-            "0.05047, 0.05145, 0.05339, 0.05458, 0.05508, 0.05527", \
-            "0.06365, 0.0617, 0.06186, 0.06319, 0.06417, 0.06467", \
-            "0.08905, 0.08537, 0.08379, 0.08485, 0.0862, 0.08696" \
+            "0.05025, 0.05153, 0.05349, 0.05461, 0.05506, 0.05524", \
+            "0.0556, 0.0553, 0.05636, 0.05771, 0.05849, 0.05887", \
+            "0.06485, 0.06323, 0.06348, 0.06459, 0.06546, 0.06594" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.05109, 0.05106, 0.05117, 0.05096, 0.05096, 0.05095", \
             "0.05021, 0.05019, 0.05041, 0.05015, 0.05014, 0.05013", \
-            "0.05004, 0.05006, 0.05009, 0.05026, 0.05027, 0.05027", \
-            "0.05328, 0.05328, 0.05331, 0.0533, 0.0533, 0.05329", \
-            "0.06003, 0.05999, 0.05994, 0.05993, 0.05992, 0.05991" \
+            "0.05007, 0.05009, 0.05023, 0.04981, 0.04982, 0.04981", \
+            "0.05241, 0.05244, 0.0524, 0.05243, 0.05243, 0.05242", \
+            "0.05667, 0.05662, 0.05662, 0.05664, 0.05664, 0.05664" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tbuf_16_slow_1p08V_125C) {
           values ( \
             "0.05398, 0.05398, 0.0539, 0.05366, 0.05384, 0.05384", \
             "0.05275, 0.05277, 0.05288, 0.05272, 0.05272, 0.05272", \
-            "0.05268, 0.05269, 0.05271, 0.05278, 0.05278, 0.05278", \
-            "0.06026, 0.06043, 0.06059, 0.06069, 0.06072, 0.06073", \
-            "0.07698, 0.0774, 0.07805, 0.07856, 0.07881, 0.07889" \
+            "0.05261, 0.05262, 0.05263, 0.05268, 0.05268, 0.05268", \
+            "0.05616, 0.05618, 0.05618, 0.0562, 0.0562, 0.05619", \
+            "0.06343, 0.06339, 0.06345, 0.06346, 0.06348, 0.06348" \
           );
         }
       }

@@ -84,10 +84,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.09351, 0.1224, 0.2038, 0.4103, 0.874, 1.646", \
-            "0.1395, 0.1708, 0.2536, 0.4609, 0.924, 1.696", \
-            "0.2385, 0.2838, 0.3748, 0.5822, 1.045, 1.817", \
-            "0.4956, 0.5893, 0.7519, 0.9806, 1.444, 2.215", \
-            "0.7199, 0.8655, 1.115, 1.412, 1.888, 2.659" \
+            "0.1353, 0.166, 0.2486, 0.4557, 0.9188, 1.69", \
+            "0.1958, 0.2309, 0.3153, 0.5228, 0.986, 1.758", \
+            "0.3142, 0.3653, 0.4612, 0.6681, 1.131, 1.903", \
+            "0.4024, 0.4684, 0.5831, 0.7928, 1.255, 2.027" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02738, 0.05571, 0.1638, 0.4615, 1.134, 2.255", \
-            "0.03405, 0.06043, 0.1655, 0.462, 1.134, 2.255", \
-            "0.05946, 0.08442, 0.1752, 0.4646, 1.135, 2.255", \
-            "0.1311, 0.1798, 0.2611, 0.4907, 1.14, 2.257", \
-            "0.2066, 0.2799, 0.3833, 0.5681, 1.16, 2.262" \
+            "0.03274, 0.05951, 0.1651, 0.462, 1.134, 2.255", \
+            "0.04364, 0.06788, 0.1683, 0.4632, 1.134, 2.255", \
+            "0.07535, 0.09987, 0.1839, 0.4672, 1.137, 2.257", \
+            "0.104, 0.1333, 0.2096, 0.4753, 1.14, 2.259" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.1075, 0.1358, 0.2031, 0.3554, 0.6916, 1.25", \
-            "0.1457, 0.1755, 0.2447, 0.3979, 0.7335, 1.292", \
-            "0.2393, 0.2783, 0.3564, 0.5129, 0.849, 1.407", \
-            "0.5103, 0.5856, 0.7267, 0.9215, 1.263, 1.823", \
-            "0.7778, 0.9006, 1.123, 1.394, 1.767, 2.329" \
+            "0.1432, 0.1726, 0.2415, 0.3946, 0.7302, 1.289", \
+            "0.2071, 0.2398, 0.3115, 0.4662, 0.8022, 1.361", \
+            "0.3309, 0.376, 0.4599, 0.617, 0.9536, 1.513", \
+            "0.4265, 0.4829, 0.5838, 0.7483, 1.085, 1.643" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03032, 0.05211, 0.1242, 0.3206, 0.7726, 1.528", \
-            "0.0352, 0.05634, 0.1269, 0.3219, 0.7726, 1.528", \
-            "0.05591, 0.07706, 0.141, 0.3288, 0.7745, 1.528", \
-            "0.1219, 0.1623, 0.2326, 0.3781, 0.7897, 1.535", \
-            "0.1957, 0.2599, 0.3527, 0.4775, 0.8322, 1.548" \
+            "0.03423, 0.05548, 0.1264, 0.3217, 0.7726, 1.528", \
+            "0.04497, 0.06423, 0.1318, 0.3245, 0.7735, 1.528", \
+            "0.07472, 0.09589, 0.1529, 0.3331, 0.7789, 1.532", \
+            "0.1023, 0.1277, 0.182, 0.3478, 0.7839, 1.535" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.1263, 0.1541, 0.2344, 0.4409, 0.9024, 1.67", \
-            "0.1594, 0.1874, 0.2682, 0.4751, 0.9354, 1.703", \
-            "0.2217, 0.2498, 0.3304, 0.5364, 0.9967, 1.764", \
-            "0.366, 0.3965, 0.478, 0.6829, 1.143, 1.91", \
-            "0.4832, 0.5182, 0.6021, 0.8074, 1.268, 2.034" \
+            "0.1589, 0.1868, 0.2677, 0.4745, 0.9348, 1.702", \
+            "0.2098, 0.2379, 0.3186, 0.5246, 0.985, 1.752", \
+            "0.3049, 0.3339, 0.4148, 0.6203, 1.081, 1.848", \
+            "0.3755, 0.4062, 0.4879, 0.6933, 1.154, 1.921" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02849, 0.05661, 0.164, 0.4615, 1.134, 2.255", \
-            "0.02862, 0.05678, 0.164, 0.4615, 1.134, 2.255", \
-            "0.02918, 0.05711, 0.1641, 0.4616, 1.134, 2.255", \
-            "0.03417, 0.06089, 0.1657, 0.4619, 1.134, 2.255", \
-            "0.04258, 0.06809, 0.1686, 0.4626, 1.134, 2.255" \
+            "0.02858, 0.05683, 0.1641, 0.4616, 1.134, 2.255", \
+            "0.02895, 0.05705, 0.1642, 0.4618, 1.134, 2.255", \
+            "0.03116, 0.05854, 0.1647, 0.4619, 1.134, 2.255", \
+            "0.03472, 0.06132, 0.1659, 0.4617, 1.134, 2.255" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.114, 0.1417, 0.2086, 0.3608, 0.6966, 1.254", \
-            "0.1495, 0.1781, 0.2456, 0.3983, 0.733, 1.29", \
-            "0.2363, 0.2718, 0.3456, 0.4998, 0.8345, 1.391", \
-            "0.4547, 0.5255, 0.6406, 0.8136, 1.15, 1.707", \
-            "0.6389, 0.7471, 0.9193, 1.14, 1.495, 2.053" \
+            "0.1477, 0.1762, 0.2437, 0.396, 0.7308, 1.288", \
+            "0.2038, 0.236, 0.3071, 0.4606, 0.7954, 1.352", \
+            "0.3132, 0.3583, 0.4425, 0.6007, 0.936, 1.493", \
+            "0.399, 0.4566, 0.5568, 0.7238, 1.061, 1.618" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03204, 0.05385, 0.1249, 0.3207, 0.7726, 1.528", \
-            "0.03414, 0.05554, 0.1261, 0.3215, 0.7726, 1.528", \
-            "0.04918, 0.06878, 0.1347, 0.3246, 0.7733, 1.528", \
-            "0.1174, 0.1403, 0.1931, 0.3525, 0.7816, 1.531", \
-            "0.1885, 0.2218, 0.2839, 0.422, 0.8105, 1.54" \
+            "0.03391, 0.05536, 0.1261, 0.3215, 0.7726, 1.528", \
+            "0.04172, 0.06251, 0.131, 0.3236, 0.7731, 1.528", \
+            "0.06946, 0.08955, 0.1509, 0.3328, 0.7774, 1.53", \
+            "0.09649, 0.1182, 0.1768, 0.3481, 0.7832, 1.533" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.04036, 0.04036, 0.04036, 0.04036, 0.04036, 0.04036", \
-            "0.07917, 0.07917, 0.07917, 0.07917, 0.07917, 0.07917", \
-            "0.1555, 0.1555, 0.1555, 0.1555, 0.1555, 0.1555", \
-            "0.3261, 0.3261, 0.3261, 0.3261, 0.3261, 0.3261", \
-            "0.4317, 0.4317, 0.4317, 0.4317, 0.4317, 0.4317" \
+            "0.07747, 0.07747, 0.07747, 0.07747, 0.07747, 0.07747", \
+            "0.1279, 0.1279, 0.1279, 0.1279, 0.1279, 0.1279", \
+            "0.2145, 0.2145, 0.2145, 0.2145, 0.2145, 0.2145", \
+            "0.2705, 0.2705, 0.2705, 0.2705, 0.2705, 0.2705" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02376, 0.02376, 0.02376, 0.02376, 0.02376, 0.02376", \
-            "0.05215, 0.05215, 0.05215, 0.05215, 0.05215, 0.05215", \
-            "0.1339, 0.1339, 0.1339, 0.1339, 0.1339, 0.1339", \
-            "0.4205, 0.4205, 0.4205, 0.4205, 0.4205, 0.4205", \
-            "0.7699, 0.7699, 0.7699, 0.7699, 0.7699, 0.7699" \
+            "0.05049, 0.05049, 0.05049, 0.05049, 0.05049, 0.05049", \
+            "0.1075, 0.1075, 0.1075, 0.1075, 0.1075, 0.1075", \
+            "0.2813, 0.2813, 0.2813, 0.2813, 0.2813, 0.2813", \
+            "0.4724, 0.4724, 0.4724, 0.4724, 0.4724, 0.4724" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.07852, 0.07852, 0.07852, 0.07852, 0.07852, 0.07852", \
-            "0.1102, 0.1102, 0.1102, 0.1102, 0.1102, 0.1102", \
-            "0.1714, 0.1714, 0.1714, 0.1714, 0.1714, 0.1714", \
-            "0.3144, 0.3144, 0.3144, 0.3144, 0.3144, 0.3144", \
-            "0.4294, 0.4294, 0.4294, 0.4294, 0.4294, 0.4294" \
+            "0.1097, 0.1097, 0.1097, 0.1097, 0.1097, 0.1097", \
+            "0.1589, 0.1589, 0.1589, 0.1589, 0.1589, 0.1589", \
+            "0.252, 0.252, 0.252, 0.252, 0.252, 0.252", \
+            "0.3192, 0.3192, 0.3192, 0.3192, 0.3192, 0.3192" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03415, 0.03415, 0.03415, 0.03415, 0.03415, 0.03415", \
-            "0.03709, 0.03709, 0.03709, 0.03709, 0.03709, 0.03709", \
-            "0.05105, 0.05105, 0.05105, 0.05105, 0.05105, 0.05105", \
-            "0.1052, 0.1052, 0.1052, 0.1052, 0.1052, 0.1052", \
-            "0.1615, 0.1615, 0.1615, 0.1615, 0.1615, 0.1615" \
+            "0.03689, 0.03689, 0.03689, 0.03689, 0.03689, 0.03689", \
+            "0.0458, 0.0458, 0.0458, 0.0458, 0.0458, 0.0458", \
+            "0.07657, 0.07657, 0.07657, 0.07657, 0.07657, 0.07657", \
+            "0.1065, 0.1065, 0.1065, 0.1065, 0.1065, 0.1065" \
           );
         }
       }
@@ -229,21 +229,21 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03816, 0.04073, 0.04272, 0.04313, 0.0428, 0.04281", \
-            "0.03486, 0.03676, 0.03926, 0.04073, 0.04115, 0.04129", \
-            "0.03684, 0.03764, 0.03964, 0.04158, 0.04257, 0.04296", \
-            "0.07255, 0.07164, 0.0728, 0.07503, 0.07683, 0.07781", \
-            "0.1294, 0.1278, 0.128, 0.1302, 0.1325, 0.1339" \
+            "0.03491, 0.03684, 0.03931, 0.04071, 0.04113, 0.04126", \
+            "0.0352, 0.03642, 0.03856, 0.04036, 0.04119, 0.0415", \
+            "0.04747, 0.04765, 0.04896, 0.05062, 0.05183, 0.05246", \
+            "0.06699, 0.06659, 0.06743, 0.06892, 0.0702, 0.07099" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.06658, 0.06982, 0.0718, 0.07219, 0.07179, 0.07192", \
-            "0.06394, 0.06624, 0.06888, 0.07001, 0.0705, 0.07059", \
-            "0.06701, 0.06719, 0.0692, 0.07104, 0.07184, 0.07226", \
-            "0.1052, 0.102, 0.1017, 0.104, 0.1059, 0.1069", \
-            "0.1634, 0.1596, 0.1584, 0.1602, 0.163, 0.1646" \
+            "0.06658, 0.06982, 0.07182, 0.07219, 0.0718, 0.07192", \
+            "0.06396, 0.0663, 0.06891, 0.07, 0.07047, 0.07059", \
+            "0.06537, 0.06637, 0.06875, 0.07041, 0.0713, 0.07148", \
+            "0.08019, 0.07889, 0.07974, 0.08162, 0.08273, 0.08334", \
+            "0.1014, 0.09906, 0.09906, 0.1005, 0.1019, 0.1026" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.06518, 0.06518, 0.06513, 0.06457, 0.06501, 0.06528", \
-            "0.06424, 0.06422, 0.06416, 0.06354, 0.06351, 0.06385", \
-            "0.06518, 0.06519, 0.06507, 0.06504, 0.06505, 0.06527", \
-            "0.07629, 0.07629, 0.07625, 0.07642, 0.07633, 0.07637", \
-            "0.09489, 0.0948, 0.09479, 0.0946, 0.09449, 0.09445" \
+            "0.06424, 0.0642, 0.06412, 0.0635, 0.06349, 0.0639", \
+            "0.06506, 0.0651, 0.06527, 0.06554, 0.06553, 0.06553", \
+            "0.07232, 0.07226, 0.07227, 0.07242, 0.07241, 0.07241", \
+            "0.08352, 0.08355, 0.08352, 0.08359, 0.08363, 0.08363" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.06831, 0.06841, 0.06844, 0.06814, 0.06818, 0.06818", \
-            "0.06712, 0.06715, 0.06714, 0.06787, 0.06786, 0.06786", \
-            "0.06915, 0.06915, 0.06916, 0.06923, 0.06924, 0.06925", \
-            "0.09613, 0.09659, 0.09739, 0.09796, 0.09821, 0.09829", \
-            "0.1427, 0.1432, 0.1443, 0.1456, 0.1466, 0.1469" \
+            "0.06711, 0.06713, 0.06716, 0.06792, 0.06791, 0.06791", \
+            "0.0683, 0.06829, 0.06833, 0.06837, 0.06839, 0.06839", \
+            "0.08039, 0.08034, 0.08028, 0.08041, 0.08043, 0.08043", \
+            "0.1003, 0.1004, 0.1005, 0.1005, 0.1006, 0.1006" \
           );
         }
       }

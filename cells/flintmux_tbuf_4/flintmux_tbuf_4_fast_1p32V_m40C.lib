@@ -84,10 +84,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0636, 0.08253, 0.1347, 0.2659, 0.5599, 1.05", \
-            "0.1015, 0.1236, 0.1779, 0.3094, 0.6039, 1.093", \
-            "0.1871, 0.2236, 0.2904, 0.4236, 0.7179, 1.207", \
-            "0.4741, 0.561, 0.693, 0.8571, 1.158, 1.649", \
-            "0.8043, 0.9392, 1.134, 1.355, 1.683, 2.182" \
+            "0.09014, 0.1102, 0.1634, 0.2952, 0.5894, 1.079", \
+            "0.1349, 0.1589, 0.2141, 0.3464, 0.6409, 1.131", \
+            "0.2338, 0.2708, 0.3384, 0.4729, 0.7678, 1.258", \
+            "0.3229, 0.3727, 0.458, 0.6011, 0.901, 1.392" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01766, 0.03582, 0.1047, 0.2953, 0.7264, 1.445", \
-            "0.02459, 0.04134, 0.1071, 0.296, 0.7266, 1.445", \
-            "0.04558, 0.06535, 0.1193, 0.299, 0.7275, 1.445", \
-            "0.1126, 0.1474, 0.1938, 0.3323, 0.7369, 1.448", \
-            "0.1784, 0.2213, 0.2768, 0.4024, 0.7737, 1.463" \
+            "0.02073, 0.03821, 0.1059, 0.2957, 0.7265, 1.445", \
+            "0.02917, 0.04511, 0.1087, 0.2969, 0.7272, 1.445", \
+            "0.05118, 0.06922, 0.1236, 0.3021, 0.7294, 1.447", \
+            "0.07296, 0.09466, 0.1476, 0.3164, 0.7378, 1.45" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0604, 0.07693, 0.119, 0.2196, 0.4442, 0.8175", \
-            "0.09168, 0.1107, 0.1557, 0.2577, 0.4822, 0.8555", \
-            "0.1566, 0.1873, 0.2447, 0.35, 0.5754, 0.9489", \
-            "0.2116, 0.2875, 0.4069, 0.5525, 0.7916, 1.168", \
-            "0.1663, 0.2579, 0.4156, 0.61, 0.8833, 1.275" \
+            "0.08313, 0.1007, 0.1444, 0.2458, 0.4704, 0.8438", \
+            "0.1164, 0.1374, 0.1834, 0.2863, 0.5118, 0.8853", \
+            "0.1688, 0.2011, 0.2591, 0.3656, 0.5918, 0.9664", \
+            "0.1966, 0.2402, 0.3138, 0.4299, 0.6621, 1.039" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01535, 0.02956, 0.07901, 0.2153, 0.5265, 1.045", \
-            "0.02118, 0.03479, 0.08286, 0.2171, 0.5266, 1.045", \
-            "0.03962, 0.05583, 0.09717, 0.2234, 0.5299, 1.046", \
-            "0.1005, 0.1312, 0.1732, 0.27, 0.5478, 1.054", \
-            "0.164, 0.202, 0.2512, 0.3458, 0.6016, 1.082" \
+            "0.01823, 0.03208, 0.08082, 0.2163, 0.5265, 1.045", \
+            "0.02616, 0.03881, 0.0846, 0.2186, 0.5284, 1.046", \
+            "0.04662, 0.06118, 0.1011, 0.2261, 0.5318, 1.049", \
+            "0.0671, 0.08466, 0.1246, 0.2422, 0.5426, 1.055" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.07692, 0.09507, 0.1467, 0.2783, 0.5734, 1.063", \
-            "0.09779, 0.116, 0.1678, 0.3005, 0.594, 1.083", \
-            "0.1301, 0.1487, 0.2004, 0.3313, 0.6248, 1.114", \
-            "0.1332, 0.1552, 0.2088, 0.3397, 0.6326, 1.122", \
-            "0.06868, 0.09473, 0.1516, 0.2832, 0.5769, 1.066" \
+            "0.09392, 0.1122, 0.1643, 0.2964, 0.5897, 1.079", \
+            "0.1131, 0.1314, 0.1833, 0.3161, 0.6092, 1.098", \
+            "0.1354, 0.1546, 0.2068, 0.3386, 0.632, 1.121", \
+            "0.1364, 0.157, 0.2101, 0.3417, 0.6353, 1.125" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,21 +144,21 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01806, 0.0362, 0.1048, 0.2953, 0.7265, 1.445", \
-            "0.01812, 0.03642, 0.1049, 0.2954, 0.7265, 1.445", \
-            "0.01889, 0.03687, 0.1052, 0.2957, 0.7266, 1.445", \
-            "0.02499, 0.04201, 0.1073, 0.2961, 0.7267, 1.445", \
-            "0.03262, 0.04919, 0.1109, 0.2972, 0.727, 1.445" \
+            "0.01811, 0.03639, 0.105, 0.2957, 0.7266, 1.445", \
+            "0.01828, 0.03652, 0.1049, 0.2958, 0.7266, 1.445", \
+            "0.01996, 0.03774, 0.1055, 0.2959, 0.7265, 1.445", \
+            "0.02257, 0.0399, 0.1065, 0.2961, 0.7266, 1.445" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.06269, 0.07864, 0.1204, 0.2211, 0.4464, 0.8197", \
-            "0.09442, 0.112, 0.155, 0.2556, 0.4797, 0.853", \
-            "0.1519, 0.1782, 0.2281, 0.3301, 0.5543, 0.9275", \
-            "0.1679, 0.2271, 0.3195, 0.4462, 0.6773, 1.051", \
-            "0.07608, 0.1543, 0.2914, 0.467, 0.7268, 1.11" \
+            "0.06269, 0.07865, 0.1204, 0.2211, 0.4464, 0.8197", \
+            "0.08519, 0.1023, 0.1453, 0.2461, 0.4706, 0.8438", \
+            "0.1132, 0.1341, 0.1803, 0.2822, 0.5068, 0.8801", \
+            "0.1548, 0.1869, 0.2457, 0.3535, 0.5794, 0.953", \
+            "0.1707, 0.213, 0.2861, 0.4044, 0.6379, 1.014" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01608, 0.03023, 0.07916, 0.2153, 0.5265, 1.045", \
-            "0.01921, 0.03297, 0.08085, 0.216, 0.5265, 1.046", \
-            "0.03509, 0.04693, 0.08879, 0.219, 0.5277, 1.046", \
-            "0.09007, 0.1089, 0.1453, 0.2504, 0.5382, 1.049", \
-            "0.1423, 0.1722, 0.226, 0.3246, 0.5849, 1.071" \
+            "0.01818, 0.03219, 0.08047, 0.2159, 0.5265, 1.046", \
+            "0.02487, 0.03847, 0.0845, 0.2175, 0.5275, 1.046", \
+            "0.04369, 0.05893, 0.1012, 0.2263, 0.531, 1.048", \
+            "0.06126, 0.07909, 0.1223, 0.2432, 0.5434, 1.054" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03381, 0.03381, 0.03381, 0.03381, 0.03381, 0.03381", \
-            "0.07082, 0.07082, 0.07082, 0.07082, 0.07082, 0.07082", \
-            "0.1437, 0.1437, 0.1437, 0.1437, 0.1437, 0.1437", \
-            "0.3222, 0.3222, 0.3222, 0.3222, 0.3222, 0.3222", \
-            "0.4923, 0.4923, 0.4923, 0.4923, 0.4923, 0.4923" \
+            "0.06143, 0.06143, 0.06143, 0.06143, 0.06143, 0.06143", \
+            "0.09953, 0.09953, 0.09953, 0.09953, 0.09953, 0.09953", \
+            "0.1754, 0.1754, 0.1754, 0.1754, 0.1754, 0.1754", \
+            "0.2386, 0.2386, 0.2386, 0.2386, 0.2386, 0.2386" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02032, 0.02032, 0.02032, 0.02032, 0.02032, 0.02032", \
-            "0.05304, 0.05304, 0.05304, 0.05304, 0.05304, 0.05304", \
-            "0.1418, 0.1418, 0.1418, 0.1418, 0.1418, 0.1418", \
-            "0.4395, 0.4395, 0.4395, 0.4395, 0.4395, 0.4395", \
-            "0.7993, 0.7993, 0.7993, 0.7993, 0.7993, 0.7993" \
+            "0.04415, 0.04415, 0.04415, 0.04415, 0.04415, 0.04415", \
+            "0.09625, 0.09625, 0.09625, 0.09625, 0.09625, 0.09625", \
+            "0.2569, 0.2569, 0.2569, 0.2569, 0.2569, 0.2569", \
+            "0.4406, 0.4406, 0.4406, 0.4406, 0.4406, 0.4406" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04623, 0.04623, 0.04623, 0.04623, 0.04623, 0.04623", \
-            "0.07156, 0.07156, 0.07156, 0.07156, 0.07156, 0.07156", \
-            "0.1236, 0.1236, 0.1236, 0.1236, 0.1236, 0.1236", \
-            "0.2674, 0.2674, 0.2674, 0.2674, 0.2674, 0.2674", \
-            "0.421, 0.421, 0.421, 0.421, 0.421, 0.421" \
+            "0.06762, 0.06762, 0.06762, 0.06762, 0.06762, 0.06762", \
+            "0.09995, 0.09995, 0.09995, 0.09995, 0.09995, 0.09995", \
+            "0.1701, 0.1701, 0.1701, 0.1701, 0.1701, 0.1701", \
+            "0.2331, 0.2331, 0.2331, 0.2331, 0.2331, 0.2331" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01764, 0.01764, 0.01764, 0.01764, 0.01764, 0.01764", \
-            "0.02213, 0.02213, 0.02213, 0.02213, 0.02213, 0.02213", \
-            "0.03909, 0.03909, 0.03909, 0.03909, 0.03909, 0.03909", \
-            "0.09169, 0.09169, 0.09169, 0.09169, 0.09169, 0.09169", \
-            "0.1474, 0.1474, 0.1474, 0.1474, 0.1474, 0.1474" \
+            "0.02062, 0.02062, 0.02062, 0.02062, 0.02062, 0.02062", \
+            "0.02879, 0.02879, 0.02879, 0.02879, 0.02879, 0.02879", \
+            "0.05165, 0.05165, 0.05165, 0.05165, 0.05165, 0.05165", \
+            "0.07375, 0.07375, 0.07375, 0.07375, 0.07375, 0.07375" \
           );
         }
       }
@@ -229,21 +229,21 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01103, 0.0119, 0.01264, 0.01309, 0.0126, 0.01255", \
-            "0.01017, 0.01066, 0.01148, 0.01201, 0.01259, 0.01265", \
-            "0.01795, 0.01821, 0.019, 0.01978, 0.02022, 0.02039", \
-            "0.06483, 0.06488, 0.06559, 0.0667, 0.06759, 0.06807", \
-            "0.1307, 0.1307, 0.1312, 0.1323, 0.1335, 0.1343" \
+            "0.01, 0.01058, 0.01139, 0.01177, 0.01255, 0.0126", \
+            "0.01279, 0.01307, 0.01372, 0.01431, 0.01465, 0.01475", \
+            "0.02968, 0.02976, 0.03021, 0.03077, 0.03119, 0.03141", \
+            "0.05429, 0.05435, 0.0548, 0.05536, 0.05578, 0.05606" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02955, 0.0306, 0.03117, 0.03123, 0.031, 0.031", \
-            "0.02881, 0.02948, 0.03037, 0.0309, 0.03122, 0.03135", \
-            "0.03646, 0.03672, 0.03766, 0.03849, 0.03893, 0.03911", \
-            "0.0833, 0.0833, 0.08392, 0.08515, 0.08629, 0.08686", \
-            "0.149, 0.1491, 0.1497, 0.1506, 0.1521, 0.1531" \
+            "0.02955, 0.0306, 0.03117, 0.03123, 0.03101, 0.03105", \
+            "0.02872, 0.02947, 0.03033, 0.03092, 0.03166, 0.03174", \
+            "0.03188, 0.03228, 0.03306, 0.03368, 0.03391, 0.03404", \
+            "0.04934, 0.04946, 0.05, 0.05066, 0.05115, 0.05137", \
+            "0.07414, 0.07424, 0.07464, 0.07526, 0.07594, 0.07625" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03366, 0.03368, 0.03368, 0.0334, 0.03307, 0.03304", \
-            "0.03406, 0.03408, 0.03412, 0.0347, 0.03473, 0.03472", \
-            "0.04125, 0.04123, 0.04121, 0.04171, 0.04176, 0.04177", \
-            "0.07788, 0.0779, 0.0779, 0.07805, 0.078, 0.07799", \
-            "0.1291, 0.1291, 0.1291, 0.1291, 0.1292, 0.1292" \
+            "0.03395, 0.03395, 0.03395, 0.03426, 0.03426, 0.03426", \
+            "0.03829, 0.0383, 0.03828, 0.03895, 0.03887, 0.03888", \
+            "0.05868, 0.05874, 0.05874, 0.05872, 0.05903, 0.05906", \
+            "0.08729, 0.08732, 0.08729, 0.0873, 0.08751, 0.08754" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03666, 0.03666, 0.0367, 0.03665, 0.0365, 0.03612", \
-            "0.03731, 0.03731, 0.03732, 0.03766, 0.0374, 0.03741", \
-            "0.04886, 0.04894, 0.04901, 0.04906, 0.04909, 0.04909", \
-            "0.1109, 0.1111, 0.1115, 0.1118, 0.1121, 0.1122", \
-            "0.1982, 0.1981, 0.1985, 0.1989, 0.1994, 0.1996" \
+            "0.03697, 0.03698, 0.03705, 0.03771, 0.037, 0.037", \
+            "0.04253, 0.04254, 0.04255, 0.04232, 0.0426, 0.0426", \
+            "0.07104, 0.0711, 0.07108, 0.07113, 0.0713, 0.07132", \
+            "0.1112, 0.1113, 0.1112, 0.1112, 0.1115, 0.1116" \
           );
         }
       }

@@ -84,10 +84,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1431, 0.1865, 0.3125, 0.6356, 1.362, 2.572", \
-            "0.1916, 0.2369, 0.3643, 0.688, 1.414, 2.624", \
-            "0.3146, 0.3726, 0.5065, 0.8309, 1.557, 2.767", \
-            "0.6611, 0.7756, 0.9742, 1.309, 2.037, 3.247", \
-            "1.043, 1.216, 1.515, 1.904, 2.636, 3.846" \
+            "0.1841, 0.2286, 0.3555, 0.6793, 1.406, 2.616", \
+            "0.2658, 0.3138, 0.4429, 0.7676, 1.494, 2.704", \
+            "0.4452, 0.5109, 0.6488, 0.9738, 1.701, 2.912", \
+            "0.5906, 0.6749, 0.8298, 1.155, 1.882, 3.093" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03907, 0.08265, 0.2505, 0.7114, 1.751, 3.485", \
-            "0.04452, 0.08646, 0.2516, 0.7116, 1.751, 3.485", \
-            "0.06893, 0.1062, 0.2593, 0.7135, 1.752, 3.485", \
-            "0.1503, 0.2068, 0.3277, 0.7293, 1.757, 3.486", \
-            "0.2325, 0.3181, 0.4558, 0.7851, 1.766, 3.491" \
+            "0.04251, 0.08515, 0.2513, 0.7115, 1.751, 3.485", \
+            "0.0517, 0.09159, 0.2543, 0.7126, 1.752, 3.485", \
+            "0.08645, 0.1221, 0.266, 0.717, 1.754, 3.486", \
+            "0.1186, 0.1579, 0.2862, 0.7219, 1.757, 3.488" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1408, 0.1797, 0.2815, 0.5315, 1.091, 2.022", \
-            "0.1794, 0.22, 0.3238, 0.5743, 1.133, 2.065", \
-            "0.2861, 0.3364, 0.4489, 0.7029, 1.262, 2.194", \
-            "0.5541, 0.651, 0.8237, 1.098, 1.663, 2.595", \
-            "0.7108, 0.8596, 1.123, 1.467, 2.044, 2.979" \
+            "0.1744, 0.2142, 0.3175, 0.568, 1.127, 2.059", \
+            "0.2467, 0.2898, 0.3968, 0.649, 1.208, 2.14", \
+            "0.3822, 0.4402, 0.5573, 0.8119, 1.374, 2.307", \
+            "0.4692, 0.543, 0.6766, 0.9335, 1.495, 2.429" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0355, 0.06932, 0.1885, 0.5179, 1.267, 2.516", \
-            "0.03967, 0.07284, 0.1904, 0.5182, 1.267, 2.516", \
-            "0.06092, 0.09123, 0.2025, 0.5233, 1.268, 2.516", \
-            "0.137, 0.1828, 0.2773, 0.5529, 1.28, 2.522", \
-            "0.2165, 0.2892, 0.4061, 0.633, 1.302, 2.531" \
+            "0.03815, 0.07157, 0.1897, 0.5181, 1.267, 2.516", \
+            "0.04688, 0.07841, 0.1946, 0.5202, 1.267, 2.516", \
+            "0.08061, 0.1083, 0.2099, 0.5284, 1.274, 2.519", \
+            "0.1116, 0.1425, 0.2335, 0.5355, 1.278, 2.525" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1783, 0.22, 0.3434, 0.6637, 1.379, 2.57", \
-            "0.213, 0.2548, 0.3799, 0.6986, 1.414, 2.605", \
-            "0.2842, 0.3262, 0.4494, 0.7683, 1.483, 2.675", \
-            "0.4368, 0.4806, 0.6047, 0.9228, 1.638, 2.829", \
-            "0.4838, 0.5325, 0.6595, 0.9778, 1.693, 2.884" \
+            "0.2121, 0.254, 0.3793, 0.6973, 1.412, 2.604", \
+            "0.2646, 0.3065, 0.4305, 0.7493, 1.464, 2.656", \
+            "0.3522, 0.3944, 0.5183, 0.8367, 1.552, 2.743", \
+            "0.4063, 0.4496, 0.5739, 0.8922, 1.607, 2.799" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04149, 0.08453, 0.2509, 0.7117, 1.752, 3.486", \
-            "0.04161, 0.08466, 0.2514, 0.7119, 1.752, 3.486", \
-            "0.04193, 0.08505, 0.2511, 0.7118, 1.752, 3.486", \
-            "0.04596, 0.08772, 0.2519, 0.7117, 1.752, 3.486", \
-            "0.05494, 0.09515, 0.2548, 0.7124, 1.752, 3.486" \
+            "0.0417, 0.08477, 0.2514, 0.7119, 1.752, 3.486", \
+            "0.04183, 0.08487, 0.2512, 0.7118, 1.752, 3.486", \
+            "0.04266, 0.08553, 0.2515, 0.7118, 1.752, 3.485", \
+            "0.04492, 0.087, 0.2521, 0.7117, 1.752, 3.486" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.145, 0.1829, 0.2843, 0.5336, 1.091, 2.018", \
-            "0.1873, 0.2257, 0.3278, 0.5766, 1.133, 2.061", \
-            "0.306, 0.3496, 0.4552, 0.7049, 1.261, 2.189", \
-            "0.5723, 0.651, 0.7866, 1.043, 1.6, 2.527", \
-            "0.6729, 0.8024, 0.9979, 1.279, 1.837, 2.764" \
+            "0.1851, 0.2234, 0.3252, 0.5743, 1.131, 2.058", \
+            "0.2578, 0.2996, 0.4042, 0.6536, 1.21, 2.137", \
+            "0.3926, 0.4497, 0.5674, 0.8199, 1.377, 2.305", \
+            "0.4763, 0.5506, 0.6866, 0.9444, 1.502, 2.43" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03832, 0.07169, 0.1893, 0.5181, 1.267, 2.517", \
-            "0.03945, 0.07267, 0.19, 0.5182, 1.267, 2.517", \
-            "0.04984, 0.08138, 0.1949, 0.5194, 1.267, 2.517", \
-            "0.1181, 0.1429, 0.2311, 0.5314, 1.272, 2.518", \
-            "0.2084, 0.2401, 0.311, 0.5643, 1.28, 2.522" \
+            "0.03933, 0.07258, 0.1899, 0.5182, 1.267, 2.517", \
+            "0.04564, 0.07823, 0.193, 0.5191, 1.267, 2.517", \
+            "0.07379, 0.105, 0.21, 0.5257, 1.271, 2.518", \
+            "0.1047, 0.1379, 0.2343, 0.5346, 1.274, 2.521" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.06077, 0.06077, 0.06077, 0.06077, 0.06077, 0.06077", \
-            "0.1093, 0.1093, 0.1093, 0.1093, 0.1093, 0.1093", \
-            "0.2174, 0.2174, 0.2174, 0.2174, 0.2174, 0.2174", \
-            "0.5006, 0.5006, 0.5006, 0.5006, 0.5006, 0.5006", \
-            "0.759, 0.759, 0.759, 0.759, 0.759, 0.759" \
+            "0.1071, 0.1071, 0.1071, 0.1071, 0.1071, 0.1071", \
+            "0.1793, 0.1793, 0.1793, 0.1793, 0.1793, 0.1793", \
+            "0.3262, 0.3262, 0.3262, 0.3262, 0.3262, 0.3262", \
+            "0.4391, 0.4391, 0.4391, 0.4391, 0.4391, 0.4391" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03574, 0.03574, 0.03574, 0.03574, 0.03574, 0.03574", \
-            "0.06728, 0.06728, 0.06728, 0.06728, 0.06728, 0.06728", \
-            "0.1647, 0.1647, 0.1647, 0.1647, 0.1647, 0.1647", \
-            "0.5049, 0.5049, 0.5049, 0.5049, 0.5049, 0.5049", \
-            "0.8935, 0.8935, 0.8935, 0.8935, 0.8935, 0.8935" \
+            "0.06485, 0.06485, 0.06485, 0.06485, 0.06485, 0.06485", \
+            "0.1285, 0.1285, 0.1285, 0.1285, 0.1285, 0.1285", \
+            "0.3267, 0.3267, 0.3267, 0.3267, 0.3267, 0.3267", \
+            "0.535, 0.535, 0.535, 0.535, 0.535, 0.535" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09448, 0.09448, 0.09448, 0.09448, 0.09448, 0.09448", \
-            "0.1317, 0.1317, 0.1317, 0.1317, 0.1317, 0.1317", \
-            "0.212, 0.212, 0.212, 0.212, 0.212, 0.212", \
-            "0.4243, 0.4243, 0.4243, 0.4243, 0.4243, 0.4243", \
-            "0.6362, 0.6362, 0.6362, 0.6362, 0.6362, 0.6362" \
+            "0.131, 0.131, 0.131, 0.131, 0.131, 0.131", \
+            "0.1943, 0.1943, 0.1943, 0.1943, 0.1943, 0.1943", \
+            "0.3243, 0.3243, 0.3243, 0.3243, 0.3243, 0.3243", \
+            "0.429, 0.429, 0.429, 0.429, 0.429, 0.429" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03724, 0.03724, 0.03724, 0.03724, 0.03724, 0.03724", \
-            "0.04055, 0.04055, 0.04055, 0.04055, 0.04055, 0.04055", \
-            "0.05673, 0.05673, 0.05673, 0.05673, 0.05673, 0.05673", \
-            "0.1229, 0.1229, 0.1229, 0.1229, 0.1229, 0.1229", \
-            "0.195, 0.195, 0.195, 0.195, 0.195, 0.195" \
+            "0.04021, 0.04021, 0.04021, 0.04021, 0.04021, 0.04021", \
+            "0.04919, 0.04919, 0.04919, 0.04919, 0.04919, 0.04919", \
+            "0.08172, 0.08172, 0.08172, 0.08172, 0.08172, 0.08172", \
+            "0.1134, 0.1134, 0.1134, 0.1134, 0.1134, 0.1134" \
           );
         }
       }
@@ -229,10 +229,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.008051, 0.00861, 0.00902, 0.009097, 0.00878, 0.008777", \
-            "0.006918, 0.007355, 0.007864, 0.008137, 0.008177, 0.008183", \
-            "0.00662, 0.006888, 0.007347, 0.00769, 0.007823, 0.007869", \
-            "0.01167, 0.01168, 0.01204, 0.01247, 0.01276, 0.01291", \
-            "0.02159, 0.02135, 0.02157, 0.02206, 0.02247, 0.02268" \
+            "0.006925, 0.007363, 0.007845, 0.008096, 0.008131, 0.008129", \
+            "0.006535, 0.00685, 0.007308, 0.007632, 0.00774, 0.007771", \
+            "0.00827, 0.008413, 0.008749, 0.009079, 0.009289, 0.009376", \
+            "0.01153, 0.01156, 0.01181, 0.01212, 0.01236, 0.01249" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01944, 0.02004, 0.02022, 0.02007, 0.02004, 0.02017", \
-            "0.01835, 0.0189, 0.0193, 0.01944, 0.01947, 0.01948", \
-            "0.01799, 0.01835, 0.01888, 0.01917, 0.01928, 0.01932", \
-            "0.02299, 0.02289, 0.02327, 0.02377, 0.02407, 0.02421", \
-            "0.0332, 0.03273, 0.0328, 0.03335, 0.03383, 0.03407" \
+            "0.01835, 0.0189, 0.01926, 0.0194, 0.01943, 0.01944", \
+            "0.01795, 0.01838, 0.01888, 0.01911, 0.01921, 0.01924", \
+            "0.01969, 0.01983, 0.02024, 0.02061, 0.0208, 0.02089", \
+            "0.02297, 0.02295, 0.02323, 0.02359, 0.02383, 0.02394" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02146, 0.02144, 0.02146, 0.02137, 0.02144, 0.02144", \
-            "0.02083, 0.02083, 0.02078, 0.0208, 0.0208, 0.0208", \
-            "0.02095, 0.02095, 0.021, 0.02098, 0.02099, 0.02099", \
-            "0.025, 0.02499, 0.025, 0.025, 0.025, 0.02499", \
-            "0.03202, 0.03203, 0.03203, 0.03202, 0.03202, 0.03203" \
+            "0.02082, 0.02084, 0.02079, 0.02086, 0.02086, 0.02086", \
+            "0.02091, 0.02092, 0.02085, 0.0211, 0.0211, 0.0211", \
+            "0.02318, 0.02318, 0.02317, 0.02315, 0.02315, 0.02316", \
+            "0.02687, 0.02688, 0.02688, 0.02688, 0.02688, 0.02688" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02326, 0.0233, 0.02332, 0.02339, 0.0232, 0.0232", \
-            "0.02263, 0.02264, 0.02271, 0.02285, 0.02285, 0.02285", \
-            "0.02289, 0.02289, 0.02289, 0.02291, 0.02291, 0.02291", \
-            "0.02947, 0.02951, 0.02956, 0.02958, 0.02959, 0.02959", \
-            "0.04139, 0.0415, 0.04168, 0.0418, 0.04185, 0.04186" \
+            "0.02262, 0.02262, 0.02272, 0.02289, 0.02289, 0.02289", \
+            "0.02273, 0.02274, 0.02273, 0.02281, 0.02281, 0.02281", \
+            "0.02552, 0.0255, 0.02552, 0.02552, 0.02552, 0.02552", \
+            "0.03046, 0.03047, 0.03046, 0.03047, 0.03048, 0.03048" \
           );
         }
       }

@@ -84,10 +84,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09119, 0.119, 0.1996, 0.4058, 0.8694, 1.641", \
-            "0.1363, 0.1668, 0.249, 0.4562, 0.9192, 1.691", \
-            "0.2372, 0.2816, 0.3724, 0.58, 1.043, 1.815", \
-            "0.5389, 0.6343, 0.7975, 1.027, 1.491, 2.263", \
-            "0.8813, 1.032, 1.281, 1.575, 2.053, 2.826" \
+            "0.1257, 0.1547, 0.2363, 0.4432, 0.9063, 1.678", \
+            "0.187, 0.2198, 0.3031, 0.5107, 0.9741, 1.746", \
+            "0.3139, 0.3616, 0.4545, 0.662, 1.126, 1.898", \
+            "0.4201, 0.4821, 0.5918, 0.8024, 1.266, 2.038" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02511, 0.05327, 0.1618, 0.4598, 1.132, 2.253", \
-            "0.03157, 0.05791, 0.1634, 0.4602, 1.132, 2.253", \
-            "0.05503, 0.0805, 0.1725, 0.4629, 1.133, 2.253", \
-            "0.1237, 0.1721, 0.2531, 0.4864, 1.138, 2.256", \
-            "0.1965, 0.2677, 0.3678, 0.5559, 1.156, 2.26" \
+            "0.02828, 0.05566, 0.1627, 0.46, 1.132, 2.253", \
+            "0.03775, 0.06246, 0.1654, 0.4615, 1.133, 2.253", \
+            "0.06456, 0.08902, 0.177, 0.4643, 1.135, 2.255", \
+            "0.08873, 0.1177, 0.1979, 0.4715, 1.138, 2.257" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0911, 0.1156, 0.1781, 0.3284, 0.6641, 1.222", \
-            "0.1282, 0.1549, 0.2201, 0.3712, 0.7063, 1.265", \
-            "0.2127, 0.2502, 0.3249, 0.4797, 0.816, 1.374", \
-            "0.4038, 0.4853, 0.627, 0.8181, 1.161, 1.722", \
-            "0.3651, 0.4961, 0.717, 0.9794, 1.351, 1.915" \
+            "0.1208, 0.1463, 0.2104, 0.3616, 0.6968, 1.255", \
+            "0.1725, 0.2015, 0.2687, 0.4218, 0.7576, 1.316", \
+            "0.259, 0.3009, 0.3789, 0.5335, 0.8707, 1.431", \
+            "0.3121, 0.3666, 0.4609, 0.6219, 0.9595, 1.519" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02261, 0.04348, 0.1155, 0.3139, 0.7666, 1.522", \
-            "0.02772, 0.04801, 0.1185, 0.3151, 0.7666, 1.522", \
-            "0.04834, 0.06807, 0.1313, 0.3222, 0.769, 1.522", \
-            "0.1132, 0.152, 0.2169, 0.3635, 0.7821, 1.529", \
-            "0.1834, 0.2439, 0.3273, 0.4526, 0.8204, 1.542" \
+            "0.02527, 0.04583, 0.1169, 0.3147, 0.7666, 1.522", \
+            "0.03439, 0.05305, 0.1217, 0.3177, 0.7677, 1.522", \
+            "0.06021, 0.07905, 0.1371, 0.3234, 0.7727, 1.526", \
+            "0.08404, 0.1065, 0.1612, 0.3348, 0.7766, 1.529" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1129, 0.1398, 0.2196, 0.427, 0.892, 1.663", \
-            "0.1419, 0.1688, 0.2492, 0.4577, 0.92, 1.691", \
-            "0.1936, 0.2207, 0.3007, 0.5067, 0.9691, 1.74", \
-            "0.2687, 0.2988, 0.3803, 0.5865, 1.049, 1.819", \
-            "0.2559, 0.2908, 0.3748, 0.5808, 1.043, 1.813" \
+            "0.1391, 0.1661, 0.2467, 0.4542, 0.9165, 1.687", \
+            "0.1727, 0.1998, 0.28, 0.487, 0.9493, 1.72", \
+            "0.2245, 0.2521, 0.3323, 0.5387, 1.001, 1.771", \
+            "0.2501, 0.279, 0.3599, 0.566, 1.028, 1.799" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02616, 0.05409, 0.1619, 0.46, 1.133, 2.254", \
-            "0.0263, 0.05421, 0.162, 0.4602, 1.133, 2.254", \
-            "0.02669, 0.05459, 0.1622, 0.4601, 1.133, 2.254", \
-            "0.03222, 0.05876, 0.1637, 0.4603, 1.133, 2.254", \
-            "0.04081, 0.06616, 0.1668, 0.4609, 1.133, 2.254" \
+            "0.0263, 0.05424, 0.1622, 0.4603, 1.133, 2.254", \
+            "0.02642, 0.05438, 0.1622, 0.4603, 1.133, 2.254", \
+            "0.02771, 0.05528, 0.1625, 0.4599, 1.133, 2.254", \
+            "0.03027, 0.0572, 0.163, 0.4602, 1.133, 2.254" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.09462, 0.1185, 0.1809, 0.3313, 0.667, 1.225", \
-            "0.134, 0.1588, 0.2218, 0.3724, 0.7079, 1.266", \
-            "0.2246, 0.2562, 0.3246, 0.4764, 0.8114, 1.369", \
-            "0.3669, 0.4351, 0.5415, 0.7066, 1.043, 1.601", \
-            "0.3545, 0.4616, 0.6268, 0.834, 1.182, 1.74" \
+            "0.1272, 0.1519, 0.215, 0.3661, 0.7, 1.258", \
+            "0.1764, 0.2048, 0.2712, 0.4227, 0.7578, 1.316", \
+            "0.2558, 0.2975, 0.3768, 0.5318, 0.8675, 1.426", \
+            "0.3039, 0.3583, 0.4539, 0.6173, 0.9546, 1.513" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02415, 0.04483, 0.1159, 0.3139, 0.7665, 1.522", \
-            "0.02612, 0.04651, 0.1169, 0.3142, 0.7667, 1.522", \
-            "0.0392, 0.05762, 0.1236, 0.3167, 0.7672, 1.522", \
-            "0.1046, 0.1234, 0.171, 0.335, 0.7725, 1.524", \
-            "0.1717, 0.2036, 0.2573, 0.3918, 0.7926, 1.53" \
+            "0.02569, 0.04615, 0.1166, 0.3141, 0.7667, 1.522", \
+            "0.03237, 0.05242, 0.121, 0.3163, 0.7672, 1.522", \
+            "0.05598, 0.07641, 0.1375, 0.3225, 0.7704, 1.524", \
+            "0.07821, 0.1015, 0.1603, 0.3354, 0.7749, 1.526" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04294, 0.04294, 0.04294, 0.04294, 0.04294, 0.04294", \
-            "0.08619, 0.08619, 0.08619, 0.08619, 0.08619, 0.08619", \
-            "0.1766, 0.1766, 0.1766, 0.1766, 0.1766, 0.1766", \
-            "0.3996, 0.3996, 0.3996, 0.3996, 0.3996, 0.3996", \
-            "0.5983, 0.5983, 0.5983, 0.5983, 0.5983, 0.5983" \
+            "0.07965, 0.07965, 0.07965, 0.07965, 0.07965, 0.07965", \
+            "0.1327, 0.1327, 0.1327, 0.1327, 0.1327, 0.1327", \
+            "0.2349, 0.2349, 0.2349, 0.2349, 0.2349, 0.2349", \
+            "0.3152, 0.3152, 0.3152, 0.3152, 0.3152, 0.3152" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02506, 0.02506, 0.02506, 0.02506, 0.02506, 0.02506", \
-            "0.05722, 0.05722, 0.05722, 0.05722, 0.05722, 0.05722", \
-            "0.1504, 0.1504, 0.1504, 0.1504, 0.1504, 0.1504", \
-            "0.4602, 0.4602, 0.4602, 0.4602, 0.4602, 0.4602", \
-            "0.8193, 0.8193, 0.8193, 0.8193, 0.8193, 0.8193" \
+            "0.05091, 0.05091, 0.05091, 0.05091, 0.05091, 0.05091", \
+            "0.1079, 0.1079, 0.1079, 0.1079, 0.1079, 0.1079", \
+            "0.2765, 0.2765, 0.2765, 0.2765, 0.2765, 0.2765", \
+            "0.4605, 0.4605, 0.4605, 0.4605, 0.4605, 0.4605" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.06445, 0.06445, 0.06445, 0.06445, 0.06445, 0.06445", \
-            "0.09601, 0.09601, 0.09601, 0.09601, 0.09601, 0.09601", \
-            "0.1605, 0.1605, 0.1605, 0.1605, 0.1605, 0.1605", \
-            "0.3327, 0.3327, 0.3327, 0.3327, 0.3327, 0.3327", \
-            "0.5075, 0.5075, 0.5075, 0.5075, 0.5075, 0.5075" \
+            "0.09349, 0.09349, 0.09349, 0.09349, 0.09349, 0.09349", \
+            "0.1384, 0.1384, 0.1384, 0.1384, 0.1384, 0.1384", \
+            "0.2301, 0.2301, 0.2301, 0.2301, 0.2301, 0.2301", \
+            "0.307, 0.307, 0.307, 0.307, 0.307, 0.307" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02505, 0.02505, 0.02505, 0.02505, 0.02505, 0.02505", \
-            "0.02877, 0.02877, 0.02877, 0.02877, 0.02877, 0.02877", \
-            "0.04556, 0.04556, 0.04556, 0.04556, 0.04556, 0.04556", \
-            "0.1029, 0.1029, 0.1029, 0.1029, 0.1029, 0.1029", \
-            "0.1622, 0.1622, 0.1622, 0.1622, 0.1622, 0.1622" \
+            "0.02783, 0.02783, 0.02783, 0.02783, 0.02783, 0.02783", \
+            "0.03641, 0.03641, 0.03641, 0.03641, 0.03641, 0.03641", \
+            "0.0623, 0.0623, 0.0623, 0.0623, 0.0623, 0.0623", \
+            "0.08713, 0.08713, 0.08713, 0.08713, 0.08713, 0.08713" \
           );
         }
       }
@@ -229,21 +229,21 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.00954, 0.01025, 0.01079, 0.01093, 0.01067, 0.01066", \
-            "0.008155, 0.008649, 0.009324, 0.009802, 0.009894, 0.00992", \
-            "0.009271, 0.009505, 0.01005, 0.01058, 0.01083, 0.01093", \
-            "0.02515, 0.02505, 0.02555, 0.02626, 0.02677, 0.02704", \
-            "0.04979, 0.04953, 0.0498, 0.0506, 0.05131, 0.05172" \
+            "0.008181, 0.008699, 0.009342, 0.009832, 0.00991, 0.009932", \
+            "0.008413, 0.008748, 0.0093, 0.009798, 0.009999, 0.01006", \
+            "0.01354, 0.01362, 0.014, 0.01445, 0.01476, 0.01491", \
+            "0.0217, 0.02169, 0.02198, 0.02238, 0.02271, 0.0229" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.02417, 0.02499, 0.02529, 0.02527, 0.02524, 0.02512", \
-            "0.02286, 0.02353, 0.02416, 0.02446, 0.02452, 0.02456", \
-            "0.0239, 0.02422, 0.0249, 0.02539, 0.0256, 0.02568", \
-            "0.03998, 0.03976, 0.0402, 0.04107, 0.04167, 0.04196", \
-            "0.065, 0.06455, 0.06473, 0.0655, 0.06645, 0.06695" \
+            "0.02417, 0.02499, 0.02529, 0.02527, 0.02522, 0.02512", \
+            "0.0229, 0.02357, 0.02416, 0.02447, 0.02454, 0.02458", \
+            "0.02324, 0.02368, 0.02436, 0.02482, 0.0249, 0.02506", \
+            "0.02866, 0.02878, 0.02926, 0.02976, 0.03003, 0.03019", \
+            "0.0371, 0.03708, 0.0374, 0.03789, 0.03828, 0.03846" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02709, 0.0271, 0.02716, 0.02675, 0.02695, 0.02695", \
-            "0.02653, 0.02652, 0.0266, 0.02656, 0.02656, 0.02656", \
-            "0.02808, 0.02809, 0.02813, 0.02806, 0.02805, 0.02805", \
-            "0.04035, 0.04035, 0.04036, 0.04037, 0.04035, 0.04035", \
-            "0.05855, 0.05857, 0.05857, 0.05857, 0.05857, 0.05857" \
+            "0.02654, 0.02656, 0.02666, 0.02667, 0.02666, 0.02667", \
+            "0.02756, 0.02757, 0.02747, 0.02742, 0.02742, 0.02743", \
+            "0.03407, 0.03408, 0.03411, 0.03409, 0.03409, 0.03411", \
+            "0.04367, 0.04363, 0.04363, 0.04354, 0.04357, 0.04357" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tbuf_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02946, 0.02945, 0.02946, 0.02942, 0.02913, 0.02913", \
-            "0.02887, 0.02887, 0.02887, 0.0288, 0.029, 0.029", \
-            "0.0313, 0.03129, 0.03131, 0.03137, 0.03137, 0.03137", \
-            "0.05183, 0.05198, 0.05218, 0.05232, 0.05237, 0.05239", \
-            "0.08322, 0.08332, 0.08365, 0.08393, 0.08416, 0.08423" \
+            "0.02885, 0.02885, 0.02882, 0.02886, 0.02928, 0.02928", \
+            "0.03005, 0.03004, 0.03006, 0.03009, 0.03009, 0.03009", \
+            "0.03862, 0.03863, 0.03863, 0.03862, 0.03862, 0.03863", \
+            "0.05193, 0.05197, 0.05194, 0.05194, 0.05204, 0.05204" \
           );
         }
       }

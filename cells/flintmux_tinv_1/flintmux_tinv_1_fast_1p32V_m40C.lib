@@ -83,44 +83,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03138, 0.05178, 0.1205, 0.2993, 0.7009, 1.369", \
-            "0.05496, 0.08269, 0.1584, 0.3394, 0.7412, 1.41", \
-            "0.106, 0.1466, 0.253, 0.4566, 0.8632, 1.532", \
-            "0.2009, 0.3239, 0.5023, 0.8096, 1.313, 2.018", \
-            "0.2273, 0.4406, 0.759, 1.153, 1.784, 2.601" \
+            "0.03091, 0.0512, 0.1199, 0.2987, 0.7002, 1.368", \
+            "0.04736, 0.0752, 0.1517, 0.3327, 0.7342, 1.402", \
+            "0.06988, 0.1131, 0.2227, 0.4301, 0.8382, 1.507", \
+            "0.1093, 0.1824, 0.3634, 0.6838, 1.2, 1.917", \
+            "0.1351, 0.2319, 0.4696, 0.8839, 1.537, 2.374" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02371, 0.0484, 0.1428, 0.3948, 0.9621, 1.907", \
-            "0.0505, 0.0731, 0.1593, 0.4067, 0.9733, 1.918", \
-            "0.1411, 0.1592, 0.2416, 0.4657, 1.012, 1.952", \
-            "0.5221, 0.5312, 0.5926, 0.8074, 1.298, 2.162", \
-            "1.033, 1.039, 1.083, 1.272, 1.762, 2.579" \
+            "0.02288, 0.04746, 0.1418, 0.3939, 0.9612, 1.907", \
+            "0.03778, 0.06221, 0.1486, 0.395, 0.9613, 1.907", \
+            "0.06675, 0.1013, 0.1971, 0.4258, 0.9689, 1.907", \
+            "0.1454, 0.2017, 0.345, 0.6179, 1.134, 2.001", \
+            "0.2295, 0.3042, 0.4888, 0.8233, 1.397, 2.25" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02784, 0.04305, 0.09307, 0.2237, 0.5167, 1.004", \
-            "0.05284, 0.07646, 0.1369, 0.2712, 0.5647, 1.053", \
-            "0.1011, 0.1404, 0.2334, 0.399, 0.7061, 1.197", \
-            "0.1703, 0.2993, 0.4785, 0.7546, 1.178, 1.736", \
-            "0.1569, 0.3804, 0.7143, 1.095, 1.649, 2.333" \
+            "0.02694, 0.04218, 0.09223, 0.2228, 0.5158, 1.004", \
+            "0.04284, 0.06624, 0.1273, 0.2618, 0.5549, 1.043", \
+            "0.06471, 0.1027, 0.1957, 0.3634, 0.6718, 1.161", \
+            "0.1007, 0.1684, 0.3305, 0.6053, 1.033, 1.599", \
+            "0.1222, 0.2131, 0.4315, 0.7973, 1.353, 2.044" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01815, 0.03527, 0.1013, 0.2785, 0.6773, 1.342", \
-            "0.04616, 0.06277, 0.1236, 0.2947, 0.6916, 1.356", \
-            "0.1355, 0.1504, 0.2117, 0.3714, 0.747, 1.401", \
-            "0.503, 0.5132, 0.5666, 0.7283, 1.086, 1.686", \
-            "0.9957, 1.004, 1.049, 1.202, 1.566, 2.159" \
+            "0.01705, 0.03412, 0.1001, 0.2773, 0.6762, 1.341", \
+            "0.03046, 0.04899, 0.1107, 0.2807, 0.6765, 1.341", \
+            "0.05895, 0.0859, 0.1587, 0.3224, 0.695, 1.345", \
+            "0.1373, 0.1858, 0.3002, 0.5091, 0.8872, 1.49", \
+            "0.221, 0.2881, 0.4432, 0.7047, 1.14, 1.762" \
           );
         }
       }
@@ -132,44 +132,44 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02982, 0.04834, 0.1153, 0.2938, 0.6957, 1.364", \
-            "0.05198, 0.08071, 0.1555, 0.3346, 0.7354, 1.403", \
-            "0.05251, 0.1139, 0.2436, 0.4453, 0.8506, 1.519", \
-            "-0.2228, -0.05108, 0.3012, 0.7189, 1.224, 1.926", \
-            "-0.6552, -0.4889, 0.0755, 0.8216, 1.556, 2.368" \
+            "0.02978, 0.04827, 0.1152, 0.2938, 0.6957, 1.364", \
+            "0.04583, 0.07005, 0.1425, 0.322, 0.7228, 1.391", \
+            "0.05195, 0.09482, 0.1966, 0.3955, 0.8014, 1.47", \
+            "-0.04507, 0.05674, 0.2664, 0.5786, 1.07, 1.774", \
+            "-0.2609, -0.09616, 0.2316, 0.6855, 1.311, 2.111" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02253, 0.04701, 0.1408, 0.3931, 0.9606, 1.907", \
-            "0.03988, 0.06423, 0.1478, 0.3942, 0.9609, 1.907", \
-            "0.08634, 0.1326, 0.206, 0.4167, 0.9655, 1.908", \
-            "0.1854, 0.2731, 0.5054, 0.6669, 1.093, 1.964", \
-            "0.2978, 0.3843, 0.7256, 1.115, 1.415, 2.165" \
+            "0.0225, 0.04698, 0.1408, 0.3931, 0.9606, 1.907", \
+            "0.03274, 0.05697, 0.1459, 0.394, 0.9607, 1.907", \
+            "0.06304, 0.09204, 0.1808, 0.4136, 0.9655, 1.907", \
+            "0.1611, 0.2091, 0.3262, 0.5636, 1.077, 1.967", \
+            "0.2712, 0.3392, 0.4937, 0.764, 1.282, 2.139" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04172, 0.05503, 0.1039, 0.2347, 0.5311, 1.018", \
-            "0.06725, 0.0813, 0.1306, 0.2625, 0.5546, 1.042", \
-            "0.1075, 0.1251, 0.177, 0.3071, 0.5992, 1.087", \
-            "0.1562, 0.1911, 0.2689, 0.4142, 0.7112, 1.2", \
-            "0.1616, 0.2178, 0.3329, 0.5118, 0.826, 1.319" \
+            "0.04169, 0.05499, 0.1038, 0.2347, 0.5312, 1.018", \
+            "0.06127, 0.07505, 0.1244, 0.2568, 0.5488, 1.036", \
+            "0.08688, 0.102, 0.1519, 0.2828, 0.5764, 1.064", \
+            "0.1269, 0.1478, 0.2029, 0.3356, 0.629, 1.117", \
+            "0.1478, 0.1753, 0.239, 0.3762, 0.6732, 1.162" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01522, 0.03242, 0.0986, 0.276, 0.6751, 1.34", \
-            "0.01689, 0.03362, 0.09913, 0.2765, 0.6753, 1.34", \
-            "0.02375, 0.03942, 0.1014, 0.277, 0.6755, 1.34", \
-            "0.05173, 0.07163, 0.1306, 0.2917, 0.6793, 1.341", \
-            "0.08651, 0.1135, 0.1797, 0.3319, 0.6997, 1.348" \
+            "0.01521, 0.03242, 0.0986, 0.276, 0.6751, 1.34", \
+            "0.01624, 0.03315, 0.09903, 0.2767, 0.6752, 1.34", \
+            "0.01939, 0.03523, 0.09957, 0.2767, 0.6753, 1.34", \
+            "0.0299, 0.04503, 0.1046, 0.2791, 0.6763, 1.341", \
+            "0.04127, 0.05718, 0.1141, 0.2849, 0.6803, 1.342" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03042, 0.03042, 0.03042, 0.03042, 0.03042, 0.03042", \
-            "0.04971, 0.04971, 0.04971, 0.04971, 0.04971, 0.04971", \
-            "0.08314, 0.08314, 0.08314, 0.08314, 0.08314, 0.08314", \
-            "0.1662, 0.1662, 0.1662, 0.1662, 0.1662, 0.1662", \
-            "0.2231, 0.2231, 0.2231, 0.2231, 0.2231, 0.2231" \
+            "0.04806, 0.04806, 0.04806, 0.04806, 0.04806, 0.04806", \
+            "0.06792, 0.06792, 0.06792, 0.06792, 0.06792, 0.06792", \
+            "0.1065, 0.1065, 0.1065, 0.1065, 0.1065, 0.1065", \
+            "0.1341, 0.1341, 0.1341, 0.1341, 0.1341, 0.1341" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,32 +193,32 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01612, 0.01612, 0.01612, 0.01612, 0.01612, 0.01612", \
-            "0.03168, 0.03168, 0.03168, 0.03168, 0.03168, 0.03168", \
-            "0.07241, 0.07241, 0.07241, 0.07241, 0.07241, 0.07241", \
-            "0.2331, 0.2331, 0.2331, 0.2331, 0.2331, 0.2331", \
-            "0.4479, 0.4479, 0.4479, 0.4479, 0.4479, 0.4479" \
+            "0.03032, 0.03032, 0.03032, 0.03032, 0.03032, 0.03032", \
+            "0.05582, 0.05582, 0.05582, 0.05582, 0.05582, 0.05582", \
+            "0.1349, 0.1349, 0.1349, 0.1349, 0.1349, 0.1349", \
+            "0.2223, 0.2223, 0.2223, 0.2223, 0.2223, 0.2223" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01571, 0.01571, 0.01571, 0.01571, 0.01571, 0.01571", \
-            "0.0216, 0.0216, 0.0216, 0.0216, 0.0216, 0.0216", \
-            "0.07266, 0.07266, 0.07266, 0.07266, 0.07266, 0.07266", \
-            "0.3891, 0.3891, 0.3891, 0.3891, 0.3891, 0.3891", \
-            "0.6962, 0.6962, 0.6962, 0.6962, 0.6962, 0.6962" \
+            "0.01575, 0.01575, 0.01575, 0.01575, 0.01575, 0.01575", \
+            "0.02097, 0.02097, 0.02097, 0.02097, 0.02097, 0.02097", \
+            "0.04205, 0.04205, 0.04205, 0.04205, 0.04205, 0.04205", \
+            "0.1281, 0.1281, 0.1281, 0.1281, 0.1281, 0.1281", \
+            "0.2461, 0.2461, 0.2461, 0.2461, 0.2461, 0.2461" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01888, 0.01888, 0.01888, 0.01888, 0.01888, 0.01888", \
-            "0.07028, 0.07028, 0.07028, 0.07028, 0.07028, 0.07028", \
-            "0.2637, 0.2637, 0.2637, 0.2637, 0.2637, 0.2637", \
-            "1.189, 1.189, 1.189, 1.189, 1.189, 1.189", \
-            "2.361, 2.361, 2.361, 2.361, 2.361, 2.361" \
+            "0.01896, 0.01896, 0.01896, 0.01896, 0.01896, 0.01896", \
+            "0.07243, 0.07243, 0.07243, 0.07243, 0.07243, 0.07243", \
+            "0.2366, 0.2366, 0.2366, 0.2366, 0.2366, 0.2366", \
+            "0.8963, 0.8963, 0.8963, 0.8963, 0.8963, 0.8963", \
+            "1.78, 1.78, 1.78, 1.78, 1.78, 1.78" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.006392, 0.006799, 0.007139, 0.007252, 0.007318, 0.00731", \
-            "0.006636, 0.006497, 0.006741, 0.007002, 0.00714, 0.007198", \
-            "0.01121, 0.009244, 0.007339, 0.007065, 0.007119, 0.00719", \
-            "0.03293, 0.0298, 0.02083, 0.01193, 0.009192, 0.008246", \
-            "0.06219, 0.05885, 0.04776, 0.02848, 0.01579, 0.01196" \
+            "0.006391, 0.006797, 0.00713, 0.007252, 0.007335, 0.007308", \
+            "0.006415, 0.006463, 0.006741, 0.006992, 0.007132, 0.00719", \
+            "0.007878, 0.007511, 0.007112, 0.007028, 0.007113, 0.007189", \
+            "0.0151, 0.01407, 0.0121, 0.01016, 0.008798, 0.008122", \
+            "0.02522, 0.02373, 0.02059, 0.01673, 0.01334, 0.01115" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001565, -0.00116, -0.0008608, -0.0007292, -0.0007207, -0.0007313", \
-            "-0.00131, -0.001501, -0.001204, -0.0009187, -0.0007893, -0.0007416", \
-            "0.003298, 0.001585, -0.000603, -0.0009068, -0.0008445, -0.0007877", \
-            "0.02436, 0.02174, 0.01416, 0.004735, 0.001139, 0.0002091", \
-            "0.0528, 0.04999, 0.04072, 0.02376, 0.008662, 0.003831" \
+            "-0.001567, -0.001162, -0.0008604, -0.0007418, -0.000717, -0.0007241", \
+            "-0.001689, -0.001568, -0.001207, -0.0009137, -0.0007837, -0.0007362", \
+            "-0.0003683, -0.0007304, -0.001014, -0.0009714, -0.0008581, -0.0007914", \
+            "0.006653, 0.005524, 0.003421, 0.001602, 0.0005021, -0.000009723", \
+            "0.01658, 0.01503, 0.01152, 0.007484, 0.004353, 0.002525" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.01519, 0.01518, 0.01526, 0.01486, 0.01516, 0.01516", \
-            "0.0156, 0.0156, 0.01557, 0.01561, 0.0156, 0.0156", \
-            "0.0196, 0.01926, 0.01914, 0.01915, 0.01915, 0.01915", \
-            "0.03855, 0.03866, 0.03701, 0.03615, 0.03608, 0.03606", \
-            "0.06267, 0.06405, 0.06386, 0.05999, 0.05929, 0.05921" \
+            "0.01519, 0.01518, 0.01526, 0.01485, 0.01516, 0.01516", \
+            "0.01543, 0.01544, 0.0156, 0.01544, 0.01543, 0.01543", \
+            "0.01732, 0.01732, 0.01734, 0.01766, 0.01766, 0.01766", \
+            "0.02612, 0.02612, 0.0261, 0.02606, 0.02607, 0.02607", \
+            "0.03829, 0.03832, 0.03828, 0.03826, 0.03828, 0.03828" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_1_fast_1p32V_m40C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01184, 0.01183, 0.01183, 0.01184, 0.01171, 0.0117", \
-            "0.01216, 0.01216, 0.01217, 0.01227, 0.01219, 0.01219", \
-            "0.01543, 0.01545, 0.01546, 0.01547, 0.01548, 0.01548", \
-            "0.03189, 0.03191, 0.03195, 0.032, 0.03202, 0.03202", \
-            "0.05452, 0.05455, 0.05453, 0.05457, 0.05467, 0.05469" \
+            "0.01207, 0.01207, 0.01208, 0.01245, 0.0122, 0.0122", \
+            "0.01394, 0.01395, 0.01395, 0.0141, 0.01426, 0.01426", \
+            "0.02269, 0.02267, 0.0227, 0.02272, 0.02268, 0.02269", \
+            "0.03481, 0.03483, 0.03483, 0.03484, 0.03485, 0.03487" \
           );
         }
       }

@@ -83,11 +83,11 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.06932, 0.1184, 0.2878, 0.736, 1.743, 3.421", \
-            "0.1019, 0.1541, 0.3275, 0.7774, 1.785, 3.463", \
-            "0.1797, 0.2561, 0.4507, 0.9037, 1.912, 3.591", \
-            "0.3881, 0.5252, 0.849, 1.401, 2.429, 4.106", \
-            "0.5306, 0.7945, 1.235, 1.96, 3.103, 4.799" \
+            "0.06932, 0.1184, 0.2878, 0.7361, 1.743, 3.421", \
+            "0.09697, 0.1494, 0.3227, 0.7728, 1.78, 3.459", \
+            "0.1492, 0.2272, 0.4276, 0.8832, 1.892, 3.571", \
+            "0.239, 0.383, 0.7213, 1.297, 2.343, 4.025", \
+            "0.2997, 0.4938, 0.9574, 1.714, 2.903, 4.627" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05283, 0.1144, 0.3451, 0.9603, 2.344, 4.651", \
-            "0.0734, 0.1296, 0.3568, 0.9713, 2.355, 4.662", \
-            "0.1635, 0.2149, 0.4128, 1.007, 2.388, 4.694", \
-            "0.5419, 0.5827, 0.7758, 1.277, 2.558, 4.833", \
-            "1.061, 1.087, 1.267, 1.768, 2.924, 5.079" \
+            "0.06456, 0.1207, 0.3471, 0.9618, 2.346, 4.652", \
+            "0.1106, 0.1695, 0.3732, 0.9655, 2.346, 4.652", \
+            "0.2294, 0.3296, 0.5748, 1.11, 2.393, 4.66", \
+            "0.3444, 0.4807, 0.8047, 1.386, 2.592, 4.747" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05543, 0.08968, 0.2098, 0.5281, 1.243, 2.435", \
-            "0.09342, 0.1346, 0.2602, 0.5795, 1.295, 2.487", \
-            "0.1718, 0.2375, 0.3965, 0.7304, 1.448, 2.641", \
-            "0.378, 0.5066, 0.792, 1.257, 2.046, 3.256", \
-            "0.5361, 0.7698, 1.175, 1.804, 2.75, 4.041" \
+            "0.08476, 0.1266, 0.2527, 0.5718, 1.287, 2.479", \
+            "0.134, 0.2002, 0.3632, 0.6994, 1.417, 2.609", \
+            "0.2238, 0.3494, 0.6383, 1.116, 1.918, 3.129", \
+            "0.2861, 0.4595, 0.8613, 1.503, 2.474, 3.784" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03628, 0.07829, 0.236, 0.6567, 1.603, 3.18", \
-            "0.06306, 0.1017, 0.2538, 0.6724, 1.618, 3.195", \
-            "0.1549, 0.1946, 0.3347, 0.7302, 1.666, 3.241", \
-            "0.527, 0.5653, 0.7182, 1.086, 1.941, 3.458", \
-            "1.027, 1.058, 1.212, 1.603, 2.424, 3.856" \
+            "0.05064, 0.08953, 0.2407, 0.6586, 1.605, 3.182", \
+            "0.09282, 0.1385, 0.2824, 0.6742, 1.606, 3.182", \
+            "0.2071, 0.2883, 0.4815, 0.869, 1.72, 3.223", \
+            "0.32, 0.4348, 0.6949, 1.144, 1.992, 3.414" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06113, 0.1058, 0.2725, 0.7181, 1.717, 3.383", \
-            "0.1023, 0.1529, 0.3219, 0.7654, 1.765, 3.43", \
-            "0.1847, 0.2716, 0.4698, 0.9186, 1.918, 3.584", \
-            "0.237, 0.4711, 0.8915, 1.445, 2.471, 4.14", \
-            "0.08551, 0.4494, 1.226, 1.997, 3.135, 4.832" \
+            "0.09656, 0.1447, 0.3124, 0.757, 1.756, 3.422", \
+            "0.152, 0.2189, 0.4067, 0.8551, 1.855, 3.52", \
+            "0.2125, 0.3545, 0.6641, 1.204, 2.235, 3.904", \
+            "0.1715, 0.3999, 0.8646, 1.563, 2.702, 4.407" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05208, 0.1135, 0.3444, 0.9605, 2.346, 4.656", \
-            "0.06511, 0.1225, 0.3457, 0.9606, 2.347, 4.657", \
-            "0.1246, 0.1833, 0.3721, 0.9642, 2.347, 4.657", \
-            "0.3384, 0.4823, 0.6116, 1.074, 2.377, 4.663", \
-            "0.5209, 0.7981, 1.049, 1.34, 2.516, 4.716" \
+            "0.06028, 0.1189, 0.3453, 0.9605, 2.346, 4.656", \
+            "0.09262, 0.1521, 0.364, 0.9634, 2.347, 4.656", \
+            "0.2149, 0.2956, 0.5154, 1.063, 2.379, 4.662", \
+            "0.3593, 0.4673, 0.7234, 1.271, 2.517, 4.721" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.09009, 0.1222, 0.2415, 0.5609, 1.275, 2.466", \
-            "0.1318, 0.1645, 0.2842, 0.6022, 1.316, 2.507", \
-            "0.2165, 0.2516, 0.372, 0.6904, 1.405, 2.595", \
-            "0.3955, 0.4475, 0.5826, 0.9032, 1.619, 2.81", \
-            "0.518, 0.5948, 0.7669, 1.104, 1.822, 3.014" \
+            "0.1274, 0.16, 0.2807, 0.5991, 1.313, 2.504", \
+            "0.1901, 0.2238, 0.3444, 0.6622, 1.377, 2.567", \
+            "0.3014, 0.3415, 0.4647, 0.7833, 1.498, 2.689", \
+            "0.3763, 0.4251, 0.5554, 0.8754, 1.591, 2.782" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03586, 0.0771, 0.2345, 0.6555, 1.603, 3.181", \
-            "0.03719, 0.07806, 0.2349, 0.6557, 1.603, 3.181", \
-            "0.0431, 0.0818, 0.2366, 0.6559, 1.603, 3.181", \
-            "0.07375, 0.1106, 0.2494, 0.6592, 1.604, 3.181", \
-            "0.1143, 0.1575, 0.29, 0.6739, 1.607, 3.183" \
+            "0.03671, 0.07774, 0.2351, 0.6556, 1.603, 3.181", \
+            "0.04003, 0.07956, 0.2359, 0.6559, 1.603, 3.181", \
+            "0.05378, 0.0896, 0.2379, 0.6572, 1.603, 3.181", \
+            "0.06972, 0.1043, 0.2445, 0.6584, 1.604, 3.182" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.06003, 0.06003, 0.06003, 0.06003, 0.06003, 0.06003", \
-            "0.09387, 0.09387, 0.09387, 0.09387, 0.09387, 0.09387", \
-            "0.1413, 0.1413, 0.1413, 0.1413, 0.1413, 0.1413", \
-            "0.2712, 0.2712, 0.2712, 0.2712, 0.2712, 0.2712", \
-            "0.386, 0.386, 0.386, 0.386, 0.386, 0.386" \
+            "0.0941, 0.0941, 0.0941, 0.0941, 0.0941, 0.0941", \
+            "0.1348, 0.1348, 0.1348, 0.1348, 0.1348, 0.1348", \
+            "0.2151, 0.2151, 0.2151, 0.2151, 0.2151, 0.2151", \
+            "0.2721, 0.2721, 0.2721, 0.2721, 0.2721, 0.2721" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0328, 0.0328, 0.0328, 0.0328, 0.0328, 0.0328", \
-            "0.05387, 0.05387, 0.05387, 0.05387, 0.05387, 0.05387", \
-            "0.09438, 0.09438, 0.09438, 0.09438, 0.09438, 0.09438", \
-            "0.2632, 0.2632, 0.2632, 0.2632, 0.2632, 0.2632", \
-            "0.4747, 0.4747, 0.4747, 0.4747, 0.4747, 0.4747" \
+            "0.05334, 0.05334, 0.05334, 0.05334, 0.05334, 0.05334", \
+            "0.08875, 0.08875, 0.08875, 0.08875, 0.08875, 0.08875", \
+            "0.2011, 0.2011, 0.2011, 0.2011, 0.2011, 0.2011", \
+            "0.3181, 0.3181, 0.3181, 0.3181, 0.3181, 0.3181" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,21 +204,21 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03347, 0.03347, 0.03347, 0.03347, 0.03347, 0.03347", \
-            "0.03384, 0.03384, 0.03384, 0.03384, 0.03384, 0.03384", \
-            "0.03228, 0.03228, 0.03228, 0.03228, 0.03228, 0.03228", \
-            "0.0432, 0.0432, 0.0432, 0.0432, 0.0432, 0.0432", \
-            "0.07018, 0.07018, 0.07018, 0.07018, 0.07018, 0.07018" \
+            "0.0342, 0.0342, 0.0342, 0.0342, 0.0342, 0.0342", \
+            "0.03235, 0.03235, 0.03235, 0.03235, 0.03235, 0.03235", \
+            "0.03934, 0.03934, 0.03934, 0.03934, 0.03934, 0.03934", \
+            "0.04924, 0.04924, 0.04924, 0.04924, 0.04924, 0.04924" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03155, 0.03155, 0.03155, 0.03155, 0.03155, 0.03155", \
-            "0.07677, 0.07677, 0.07677, 0.07677, 0.07677, 0.07677", \
-            "0.2217, 0.2217, 0.2217, 0.2217, 0.2217, 0.2217", \
-            "0.8455, 0.8455, 0.8455, 0.8455, 0.8455, 0.8455", \
-            "1.721, 1.721, 1.721, 1.721, 1.721, 1.721" \
+            "0.03156, 0.03156, 0.03156, 0.03156, 0.03156, 0.03156", \
+            "0.08117, 0.08117, 0.08117, 0.08117, 0.08117, 0.08117", \
+            "0.236, 0.236, 0.236, 0.236, 0.236, 0.236", \
+            "0.8706, 0.8706, 0.8706, 0.8706, 0.8706, 0.8706", \
+            "1.714, 1.714, 1.714, 1.714, 1.714, 1.714" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.004341, 0.004564, 0.004593, 0.004594, 0.004678, 0.004612", \
-            "0.00402, 0.0042, 0.004441, 0.004546, 0.004587, 0.004603", \
-            "0.004137, 0.004089, 0.004234, 0.004424, 0.004538, 0.004588", \
-            "0.006971, 0.005707, 0.004552, 0.004375, 0.004434, 0.004506", \
-            "0.01159, 0.009767, 0.00629, 0.004892, 0.004589, 0.004547" \
+            "0.004341, 0.004557, 0.004593, 0.004594, 0.004678, 0.004612", \
+            "0.004018, 0.004196, 0.004438, 0.004537, 0.004591, 0.004597", \
+            "0.004044, 0.004075, 0.004231, 0.004423, 0.004538, 0.004588", \
+            "0.004856, 0.004648, 0.00442, 0.004363, 0.004432, 0.004507", \
+            "0.006217, 0.005794, 0.005195, 0.004761, 0.004576, 0.004549" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.0005764, -0.0003996, -0.0003242, -0.0002861, -0.0003064, -0.0003053", \
-            "-0.0009228, -0.0007078, -0.0004582, -0.0003581, -0.0003244, -0.0003129", \
-            "-0.0007629, -0.0008354, -0.0006654, -0.0004784, -0.0003836, -0.000346", \
-            "0.002116, 0.001065, -0.0002005, -0.0004817, -0.0004438, -0.0003914", \
-            "0.006586, 0.005102, 0.002037, 0.0002262, -0.0002199, -0.000302" \
+            "-0.0005765, -0.0003996, -0.0003242, -0.0002861, -0.0003063, -0.0003053", \
+            "-0.0009262, -0.0007108, -0.0004584, -0.0003567, -0.0003227, -0.0003111", \
+            "-0.0009395, -0.0008784, -0.0006699, -0.0004788, -0.0003835, -0.000346", \
+            "-0.0001149, -0.0003145, -0.0005134, -0.0005294, -0.0004507, -0.0003921", \
+            "0.001259, 0.0008643, 0.0002743, -0.0001316, -0.0002882, -0.0003179" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009639, 0.009644, 0.009725, 0.009093, 0.00909, 0.009088", \
-            "0.009423, 0.009429, 0.009433, 0.009388, 0.009387, 0.009386", \
-            "0.009573, 0.009569, 0.009571, 0.009571, 0.00957, 0.00957", \
-            "0.01185, 0.01165, 0.01159, 0.01158, 0.01158, 0.01158", \
-            "0.01563, 0.01541, 0.01493, 0.01489, 0.01488, 0.01488" \
+            "0.009639, 0.009644, 0.009726, 0.009093, 0.00909, 0.009088", \
+            "0.009412, 0.009409, 0.009489, 0.00944, 0.009441, 0.00944", \
+            "0.009503, 0.009509, 0.009545, 0.009545, 0.009545, 0.009546", \
+            "0.01049, 0.01048, 0.01048, 0.01048, 0.01048, 0.01048", \
+            "0.01205, 0.01204, 0.01204, 0.01205, 0.01205, 0.01205" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_1_slow_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.007635, 0.007631, 0.007647, 0.007498, 0.007356, 0.007356", \
-            "0.00742, 0.007422, 0.007413, 0.007387, 0.007387, 0.007387", \
-            "0.007532, 0.007532, 0.007538, 0.007547, 0.007546, 0.007545", \
-            "0.00934, 0.009348, 0.009357, 0.009362, 0.009362, 0.009362", \
-            "0.0125, 0.01251, 0.01253, 0.01254, 0.01254, 0.01255" \
+            "0.007409, 0.007411, 0.007453, 0.007374, 0.007373, 0.007372", \
+            "0.007503, 0.007503, 0.007521, 0.007519, 0.00752, 0.00752", \
+            "0.008471, 0.008474, 0.008474, 0.008471, 0.00847, 0.00847", \
+            "0.01003, 0.01002, 0.01002, 0.01002, 0.01003, 0.01003" \
           );
         }
       }

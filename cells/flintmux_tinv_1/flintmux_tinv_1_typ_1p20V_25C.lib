@@ -83,44 +83,44 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.04578, 0.07765, 0.1862, 0.4709, 1.111, 2.176", \
-            "0.07556, 0.1128, 0.2253, 0.5119, 1.152, 2.217", \
-            "0.138, 0.1953, 0.3391, 0.6352, 1.276, 2.342", \
-            "0.3047, 0.4207, 0.6591, 1.078, 1.776, 2.848", \
-            "0.3687, 0.6368, 0.9764, 1.522, 2.371, 3.51" \
+            "0.04575, 0.07762, 0.1861, 0.4709, 1.111, 2.176", \
+            "0.06899, 0.1065, 0.2196, 0.5061, 1.146, 2.211", \
+            "0.1036, 0.1637, 0.3115, 0.6122, 1.254, 2.32", \
+            "0.1638, 0.2682, 0.5232, 0.9569, 1.676, 2.757", \
+            "0.2053, 0.3438, 0.6825, 1.259, 2.14, 3.312" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03478, 0.07428, 0.2228, 0.619, 1.51, 2.996", \
-            "0.05997, 0.09431, 0.2356, 0.6303, 1.521, 3.007", \
-            "0.149, 0.1824, 0.3073, 0.6732, 1.555, 3.039", \
-            "0.5318, 0.5504, 0.6671, 0.9971, 1.775, 3.196", \
-            "1.047, 1.059, 1.148, 1.481, 2.216, 3.524" \
+            "0.03474, 0.07423, 0.2228, 0.619, 1.51, 2.996", \
+            "0.04927, 0.08453, 0.2252, 0.6193, 1.51, 2.996", \
+            "0.08649, 0.1321, 0.2661, 0.6329, 1.512, 2.996", \
+            "0.1787, 0.2559, 0.4491, 0.8182, 1.614, 3.03", \
+            "0.2732, 0.375, 0.6277, 1.074, 1.871, 3.203" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.03735, 0.0586, 0.131, 0.3221, 0.751, 1.465", \
-            "0.06957, 0.09921, 0.1798, 0.3728, 0.8021, 1.517", \
-            "0.1312, 0.1815, 0.2991, 0.5174, 0.9539, 1.67", \
-            "0.2728, 0.3925, 0.6118, 0.9621, 1.504, 2.264", \
-            "0.2869, 0.5737, 0.9137, 1.395, 2.095, 2.971" \
+            "0.0373, 0.05856, 0.131, 0.322, 0.7509, 1.465", \
+            "0.05954, 0.08945, 0.171, 0.3639, 0.7929, 1.507", \
+            "0.09246, 0.1425, 0.2616, 0.4833, 0.9199, 1.635", \
+            "0.1488, 0.2409, 0.4571, 0.8113, 1.364, 2.132", \
+            "0.185, 0.3106, 0.6065, 1.089, 1.8, 2.696" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02357, 0.0486, 0.1437, 0.3978, 0.9694, 1.922", \
-            "0.05193, 0.07527, 0.1643, 0.4141, 0.9846, 1.937", \
-            "0.1411, 0.1657, 0.2529, 0.4839, 1.036, 1.983", \
-            "0.5075, 0.5259, 0.6165, 0.8527, 1.358, 2.24", \
-            "0.9981, 1.013, 1.092, 1.339, 1.856, 2.698" \
+            "0.02351, 0.04854, 0.1437, 0.3978, 0.9694, 1.922", \
+            "0.03754, 0.06195, 0.1505, 0.3989, 0.9693, 1.922", \
+            "0.07181, 0.1058, 0.1995, 0.4306, 0.978, 1.923", \
+            "0.162, 0.2237, 0.3693, 0.6336, 1.149, 2.023", \
+            "0.2543, 0.3405, 0.538, 0.8692, 1.427, 2.281" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04248, 0.07129, 0.1778, 0.4629, 1.102, 2.167", \
-            "0.07685, 0.1137, 0.2239, 0.5092, 1.148, 2.213", \
-            "0.1185, 0.1939, 0.345, 0.6407, 1.281, 2.346", \
-            "0.05158, 0.235, 0.638, 1.076, 1.773, 2.848", \
-            "-0.3994, 0.00395, 0.6836, 1.423, 2.272, 3.411" \
+            "0.06913, 0.1026, 0.2122, 0.4962, 1.135, 2.2", \
+            "0.1012, 0.1538, 0.289, 0.5837, 1.224, 2.289", \
+            "0.09032, 0.2096, 0.4612, 0.8632, 1.561, 2.64", \
+            "-0.02465, 0.167, 0.5536, 1.106, 1.933, 3.079" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.03384, 0.07303, 0.2213, 0.618, 1.51, 2.997", \
-            "0.04922, 0.08571, 0.2247, 0.6183, 1.51, 2.997", \
-            "0.1071, 0.1529, 0.2631, 0.6279, 1.511, 2.998", \
-            "0.2581, 0.4016, 0.5586, 0.7884, 1.577, 3.017", \
-            "0.3729, 0.5673, 0.9733, 1.142, 1.783, 3.126" \
+            "0.04313, 0.08055, 0.2237, 0.6182, 1.51, 2.997", \
+            "0.07441, 0.1153, 0.2511, 0.6269, 1.511, 2.997", \
+            "0.1816, 0.2442, 0.4016, 0.7565, 1.578, 3.019", \
+            "0.3035, 0.3895, 0.5865, 0.9627, 1.757, 3.132" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,21 +155,21 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.05941, 0.07883, 0.1503, 0.3422, 0.7737, 1.488", \
-            "0.09427, 0.1144, 0.1868, 0.3785, 0.8071, 1.522", \
-            "0.154, 0.1772, 0.2508, 0.4423, 0.8711, 1.585", \
-            "0.2744, 0.315, 0.4103, 0.6084, 1.039, 1.754", \
-            "0.3078, 0.371, 0.5048, 0.7315, 1.17, 1.886" \
+            "0.08847, 0.1084, 0.1806, 0.3732, 0.8019, 1.516", \
+            "0.1298, 0.1511, 0.2238, 0.4156, 0.8443, 1.559", \
+            "0.1997, 0.2273, 0.3041, 0.496, 0.9253, 1.64", \
+            "0.2441, 0.279, 0.3642, 0.5593, 0.9897, 1.705" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.02169, 0.04643, 0.1414, 0.3956, 0.9674, 1.921", \
-            "0.02326, 0.04756, 0.142, 0.3958, 0.9674, 1.921", \
-            "0.02978, 0.05224, 0.1434, 0.3965, 0.9677, 1.92", \
-            "0.05857, 0.0836, 0.1654, 0.4033, 0.9693, 1.921", \
-            "0.09479, 0.1272, 0.2131, 0.433, 0.9783, 1.923" \
+            "0.0217, 0.04643, 0.1414, 0.3956, 0.9674, 1.921", \
+            "0.02271, 0.04712, 0.1418, 0.3962, 0.9676, 1.921", \
+            "0.02608, 0.04928, 0.1424, 0.3964, 0.9676, 1.921", \
+            "0.03801, 0.05936, 0.1461, 0.3971, 0.9685, 1.921", \
+            "0.05088, 0.07264, 0.1545, 0.4005, 0.9698, 1.922" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.04087, 0.04087, 0.04087, 0.04087, 0.04087, 0.04087", \
-            "0.06639, 0.06639, 0.06639, 0.06639, 0.06639, 0.06639", \
-            "0.1061, 0.1061, 0.1061, 0.1061, 0.1061, 0.1061", \
-            "0.208, 0.208, 0.208, 0.208, 0.208, 0.208", \
-            "0.2855, 0.2855, 0.2855, 0.2855, 0.2855, 0.2855" \
+            "0.06647, 0.06647, 0.06647, 0.06647, 0.06647, 0.06647", \
+            "0.09388, 0.09388, 0.09388, 0.09388, 0.09388, 0.09388", \
+            "0.1482, 0.1482, 0.1482, 0.1482, 0.1482, 0.1482", \
+            "0.1853, 0.1853, 0.1853, 0.1853, 0.1853, 0.1853" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.02181, 0.02181, 0.02181, 0.02181, 0.02181, 0.02181", \
-            "0.03922, 0.03922, 0.03922, 0.03922, 0.03922, 0.03922", \
-            "0.0798, 0.0798, 0.0798, 0.0798, 0.0798, 0.0798", \
-            "0.238, 0.238, 0.238, 0.238, 0.238, 0.238", \
-            "0.4441, 0.4441, 0.4441, 0.4441, 0.4441, 0.4441" \
+            "0.03932, 0.03932, 0.03932, 0.03932, 0.03932, 0.03932", \
+            "0.06812, 0.06812, 0.06812, 0.06812, 0.06812, 0.06812", \
+            "0.1591, 0.1591, 0.1591, 0.1591, 0.1591, 0.1591", \
+            "0.2552, 0.2552, 0.2552, 0.2552, 0.2552, 0.2552" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0229, 0.0229, 0.0229, 0.0229, 0.0229, 0.0229", \
-            "0.02311, 0.02311, 0.02311, 0.02311, 0.02311, 0.02311", \
-            "0.03355, 0.03355, 0.03355, 0.03355, 0.03355, 0.03355", \
-            "0.1503, 0.1503, 0.1503, 0.1503, 0.1503, 0.1503", \
-            "0.429, 0.429, 0.429, 0.429, 0.429, 0.429" \
+            "0.02346, 0.02346, 0.02346, 0.02346, 0.02346, 0.02346", \
+            "0.03141, 0.03141, 0.03141, 0.03141, 0.03141, 0.03141", \
+            "0.06735, 0.06735, 0.06735, 0.06735, 0.06735, 0.06735", \
+            "0.1154, 0.1154, 0.1154, 0.1154, 0.1154, 0.1154" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.0239, 0.0239, 0.0239, 0.0239, 0.0239, 0.0239", \
-            "0.0694, 0.0694, 0.0694, 0.0694, 0.0694, 0.0694", \
-            "0.2236, 0.2236, 0.2236, 0.2236, 0.2236, 0.2236", \
-            "0.9448, 0.9448, 0.9448, 0.9448, 0.9448, 0.9448", \
-            "2.078, 2.078, 2.078, 2.078, 2.078, 2.078" \
+            "0.07358, 0.07358, 0.07358, 0.07358, 0.07358, 0.07358", \
+            "0.2312, 0.2312, 0.2312, 0.2312, 0.2312, 0.2312", \
+            "0.865, 0.865, 0.865, 0.865, 0.865, 0.865", \
+            "1.708, 1.708, 1.708, 1.708, 1.708, 1.708" \
           );
         }
       }
@@ -228,22 +228,22 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.005279, 0.005611, 0.005801, 0.005746, 0.005871, 0.005887", \
-            "0.005019, 0.005164, 0.005482, 0.005673, 0.005762, 0.005798", \
-            "0.006069, 0.005436, 0.005323, 0.0055, 0.005672, 0.00576", \
-            "0.01408, 0.01183, 0.007589, 0.006106, 0.005791, 0.005756", \
-            "0.0253, 0.02268, 0.01535, 0.008704, 0.006878, 0.00629" \
+            "0.005279, 0.005607, 0.005801, 0.005775, 0.005871, 0.005949", \
+            "0.005013, 0.005163, 0.005482, 0.005668, 0.00576, 0.005794", \
+            "0.005355, 0.005277, 0.005309, 0.005499, 0.005672, 0.00576", \
+            "0.007671, 0.007172, 0.006459, 0.005956, 0.005764, 0.005751", \
+            "0.01117, 0.01032, 0.008898, 0.007572, 0.006664, 0.006235" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "-0.001004, -0.0007129, -0.0005639, -0.0004773, -0.000502, -0.0004966", \
-            "-0.001328, -0.001137, -0.0007929, -0.0005999, -0.000531, -0.000506", \
-            "-0.000159, -0.0008049, -0.0009701, -0.0007713, -0.0006277, -0.0005631", \
-            "0.007564, 0.005727, 0.001883, -0.0001164, -0.0004702, -0.0005158", \
-            "0.01831, 0.01616, 0.01011, 0.003237, 0.0006922, 0.00004729" \
+            "-0.001004, -0.0007129, -0.0005639, -0.0004775, -0.0005017, -0.0004963", \
+            "-0.001355, -0.001139, -0.0007932, -0.0005968, -0.0005278, -0.0005027", \
+            "-0.001088, -0.001131, -0.001004, -0.0007742, -0.0006273, -0.0005624", \
+            "0.001155, 0.0006512, -0.00003536, -0.0004275, -0.0005328, -0.0005329", \
+            "0.004563, 0.003743, 0.002274, 0.001017, 0.0002545, -0.00008524" \
           );
         }
       }
@@ -254,21 +254,21 @@ library (flintmux_tinv_1_typ_1p20V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
             "0.01219, 0.01219, 0.01229, 0.01174, 0.01174, 0.01174", \
-            "0.01205, 0.01206, 0.01198, 0.01216, 0.01216, 0.01216", \
-            "0.01298, 0.01294, 0.01294, 0.01298, 0.01298, 0.01298", \
-            "0.01969, 0.01937, 0.01879, 0.01875, 0.01874, 0.01874", \
-            "0.02897, 0.02901, 0.0276, 0.02713, 0.02709, 0.02708" \
+            "0.01204, 0.01205, 0.01201, 0.01238, 0.01238, 0.01238", \
+            "0.01253, 0.01252, 0.01253, 0.01243, 0.01243, 0.01243", \
+            "0.01531, 0.01529, 0.0153, 0.01532, 0.01532, 0.01532", \
+            "0.01938, 0.01937, 0.01936, 0.01936, 0.01936, 0.01936" \
           );
         }
         fall_power (flintmux_power_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15, 0.3");
           values ( \
-            "0.009555, 0.009555, 0.009559, 0.009471, 0.009052, 0.009051", \
-            "0.009407, 0.009408, 0.00945, 0.009599, 0.0096, 0.009601", \
-            "0.01015, 0.01016, 0.01016, 0.01017, 0.01017, 0.01017", \
-            "0.01565, 0.01566, 0.01569, 0.01571, 0.01571, 0.01571", \
-            "0.02377, 0.02378, 0.0238, 0.02383, 0.02386, 0.02386" \
+            "0.009555, 0.009555, 0.009559, 0.009471, 0.009052, 0.00905", \
+            "0.009405, 0.009405, 0.00939, 0.009775, 0.009778, 0.009779", \
+            "0.009882, 0.009885, 0.009886, 0.009813, 0.009812, 0.009812", \
+            "0.01264, 0.01264, 0.01264, 0.01266, 0.01266, 0.01266", \
+            "0.01668, 0.01668, 0.01668, 0.01669, 0.01669, 0.01669" \
           );
         }
       }

@@ -84,10 +84,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.04319, 0.06597, 0.134, 0.3084, 0.7002, 1.353", \
-            "0.08284, 0.1196, 0.2071, 0.3888, 0.7815, 1.435", \
-            "0.1383, 0.1977, 0.3373, 0.5717, 0.9882, 1.646", \
-            "0.2461, 0.364, 0.6183, 1.033, 1.641, 2.412", \
-            "0.2594, 0.489, 0.8616, 1.431, 2.256, 3.23" \
+            "0.07471, 0.1091, 0.193, 0.3728, 0.7652, 1.418", \
+            "0.1027, 0.1518, 0.2689, 0.4797, 0.8822, 1.536", \
+            "0.1519, 0.2381, 0.442, 0.784, 1.308, 2.019", \
+            "0.1827, 0.2976, 0.573, 1.035, 1.72, 2.565" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01977, 0.04425, 0.1368, 0.3915, 0.9663, 1.924", \
-            "0.04823, 0.07726, 0.1657, 0.4082, 0.9781, 1.936", \
-            "0.1327, 0.167, 0.2728, 0.5022, 1.037, 1.975", \
-            "0.4729, 0.5008, 0.6371, 0.9296, 1.455, 2.308", \
-            "0.931, 0.9502, 1.08, 1.427, 2.034, 2.895" \
+            "0.04022, 0.06913, 0.1579, 0.4024, 0.9736, 1.931", \
+            "0.06953, 0.1049, 0.206, 0.4378, 0.9848, 1.933", \
+            "0.1617, 0.2202, 0.372, 0.6489, 1.165, 2.038", \
+            "0.2562, 0.3362, 0.5374, 0.8878, 1.458, 2.309" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03939, 0.05895, 0.1138, 0.2474, 0.5464, 1.044", \
-            "0.07635, 0.1086, 0.1853, 0.3326, 0.6346, 1.133", \
-            "0.1355, 0.1908, 0.3156, 0.5207, 0.862, 1.373", \
-            "0.2617, 0.3703, 0.609, 0.9843, 1.52, 2.177", \
-            "0.3317, 0.5213, 0.8666, 1.394, 2.135, 2.992" \
+            "0.07019, 0.1003, 0.173, 0.317, 0.618, 1.116", \
+            "0.1022, 0.1475, 0.2497, 0.4283, 0.7483, 1.25", \
+            "0.1572, 0.2402, 0.4259, 0.7255, 1.175, 1.76", \
+            "0.1937, 0.3054, 0.5626, 0.9749, 1.574, 2.297" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01872, 0.03704, 0.1036, 0.2858, 0.7007, 1.393", \
-            "0.04724, 0.06982, 0.1394, 0.3116, 0.717, 1.407", \
-            "0.1305, 0.1586, 0.2443, 0.4212, 0.8019, 1.466", \
-            "0.4618, 0.4888, 0.602, 0.8377, 1.251, 1.88", \
-            "0.907, 0.9283, 1.044, 1.326, 1.813, 2.486" \
+            "0.03985, 0.06177, 0.1304, 0.3037, 0.711, 1.402", \
+            "0.07173, 0.09819, 0.1762, 0.348, 0.7337, 1.408", \
+            "0.1659, 0.2156, 0.3333, 0.5506, 0.9413, 1.565", \
+            "0.2608, 0.3325, 0.4964, 0.772, 1.221, 1.861" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.05333, 0.07197, 0.1374, 0.3122, 0.704, 1.355", \
-            "0.07913, 0.09802, 0.1639, 0.3405, 0.7312, 1.383", \
-            "0.1215, 0.1409, 0.2062, 0.379, 0.7697, 1.421", \
-            "0.1971, 0.2191, 0.2846, 0.4573, 0.8478, 1.499", \
-            "0.2203, 0.2454, 0.311, 0.4845, 0.8749, 1.526" \
+            "0.07815, 0.09701, 0.1629, 0.3386, 0.7293, 1.381", \
+            "0.1107, 0.1299, 0.1957, 0.3701, 0.7608, 1.412", \
+            "0.1641, 0.1852, 0.2509, 0.4251, 0.8157, 1.467", \
+            "0.1978, 0.2215, 0.2875, 0.4614, 0.8519, 1.503" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,21 +144,21 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01458, 0.03865, 0.1338, 0.3893, 0.9643, 1.922", \
-            "0.01496, 0.0388, 0.1339, 0.3894, 0.9643, 1.922", \
-            "0.01661, 0.03945, 0.1339, 0.3894, 0.9642, 1.922", \
-            "0.02298, 0.04272, 0.1346, 0.3896, 0.9642, 1.922", \
-            "0.02918, 0.04686, 0.1354, 0.3899, 0.9643, 1.922" \
+            "0.01492, 0.03881, 0.134, 0.3895, 0.9643, 1.922", \
+            "0.01616, 0.03933, 0.1339, 0.3894, 0.9642, 1.922", \
+            "0.02079, 0.04171, 0.1344, 0.3896, 0.9641, 1.922", \
+            "0.0258, 0.04511, 0.1352, 0.3897, 0.9642, 1.922" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.04, 0.05615, 0.1069, 0.24, 0.5391, 1.036", \
-            "0.0708, 0.09039, 0.1423, 0.2753, 0.5742, 1.072", \
-            "0.1085, 0.1404, 0.2014, 0.3331, 0.6315, 1.129", \
-            "0.04712, 0.0887, 0.1789, 0.3346, 0.6393, 1.135", \
-            "-0.2779, -0.08443, 0.01018, 0.1826, 0.5101, 1.019" \
+            "0.04001, 0.05615, 0.1069, 0.24, 0.5391, 1.036", \
+            "0.06517, 0.08354, 0.1351, 0.2683, 0.5669, 1.064", \
+            "0.08852, 0.1115, 0.165, 0.2983, 0.5964, 1.094", \
+            "0.09858, 0.1348, 0.1998, 0.3348, 0.6332, 1.13", \
+            "0.06985, 0.1185, 0.1992, 0.341, 0.6439, 1.142" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01342, 0.03083, 0.09845, 0.2828, 0.6981, 1.39", \
-            "0.0203, 0.03603, 0.1003, 0.2836, 0.6982, 1.39", \
-            "0.03939, 0.05658, 0.1111, 0.2861, 0.699, 1.39", \
-            "0.08827, 0.1165, 0.1773, 0.3304, 0.7169, 1.395", \
-            "0.1331, 0.1722, 0.2501, 0.4061, 0.7822, 1.434" \
+            "0.0182, 0.03432, 0.09986, 0.2836, 0.6982, 1.39", \
+            "0.0276, 0.04229, 0.1031, 0.2848, 0.6986, 1.39", \
+            "0.05234, 0.06774, 0.1189, 0.2912, 0.7017, 1.392", \
+            "0.07653, 0.09411, 0.1423, 0.3054, 0.7109, 1.396" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03642, 0.03642, 0.03642, 0.03642, 0.03642, 0.03642", \
-            "0.07472, 0.07472, 0.07472, 0.07472, 0.07472, 0.07472", \
-            "0.161, 0.161, 0.161, 0.161, 0.161, 0.161", \
-            "0.4361, 0.4361, 0.4361, 0.4361, 0.4361, 0.4361", \
-            "0.7365, 0.7365, 0.7365, 0.7365, 0.7365, 0.7365" \
+            "0.06684, 0.06684, 0.06684, 0.06684, 0.06684, 0.06684", \
+            "0.1098, 0.1098, 0.1098, 0.1098, 0.1098, 0.1098", \
+            "0.2122, 0.2122, 0.2122, 0.2122, 0.2122, 0.2122", \
+            "0.313, 0.313, 0.313, 0.313, 0.313, 0.313" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.0207, 0.0207, 0.0207, 0.0207, 0.0207, 0.0207", \
-            "0.05398, 0.05398, 0.05398, 0.05398, 0.05398, 0.05398", \
-            "0.1482, 0.1482, 0.1482, 0.1482, 0.1482, 0.1482", \
-            "0.5051, 0.5051, 0.5051, 0.5051, 0.5051, 0.5051", \
-            "0.9562, 0.9562, 0.9562, 0.9562, 0.9562, 0.9562" \
+            "0.04644, 0.04644, 0.04644, 0.04644, 0.04644, 0.04644", \
+            "0.09492, 0.09492, 0.09492, 0.09492, 0.09492, 0.09492", \
+            "0.2368, 0.2368, 0.2368, 0.2368, 0.2368, 0.2368", \
+            "0.3949, 0.3949, 0.3949, 0.3949, 0.3949, 0.3949" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.0609, 0.0609, 0.0609, 0.0609, 0.0609, 0.0609", \
-            "0.08495, 0.08495, 0.08495, 0.08495, 0.08495, 0.08495", \
-            "0.1312, 0.1312, 0.1312, 0.1312, 0.1312, 0.1312", \
-            "0.2394, 0.2394, 0.2394, 0.2394, 0.2394, 0.2394", \
-            "0.3159, 0.3159, 0.3159, 0.3159, 0.3159, 0.3159" \
+            "0.08332, 0.08332, 0.08332, 0.08332, 0.08332, 0.08332", \
+            "0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165", \
+            "0.18, 0.18, 0.18, 0.18, 0.18, 0.18", \
+            "0.2269, 0.2269, 0.2269, 0.2269, 0.2269, 0.2269" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02713, 0.02713, 0.02713, 0.02713, 0.02713, 0.02713", \
-            "0.02977, 0.02977, 0.02977, 0.02977, 0.02977, 0.02977", \
-            "0.04248, 0.04248, 0.04248, 0.04248, 0.04248, 0.04248", \
-            "0.08387, 0.08387, 0.08387, 0.08387, 0.08387, 0.08387", \
-            "0.1221, 0.1221, 0.1221, 0.1221, 0.1221, 0.1221" \
+            "0.02922, 0.02922, 0.02922, 0.02922, 0.02922, 0.02922", \
+            "0.03639, 0.03639, 0.03639, 0.03639, 0.03639, 0.03639", \
+            "0.05936, 0.05936, 0.05936, 0.05936, 0.05936, 0.05936", \
+            "0.08101, 0.08101, 0.08101, 0.08101, 0.08101, 0.08101" \
           );
         }
       }
@@ -228,11 +228,11 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.05086, 0.05156, 0.05343, 0.05438, 0.05388, 0.05468", \
-            "0.06199, 0.05416, 0.05286, 0.05363, 0.0541, 0.05431", \
-            "0.1131, 0.08763, 0.065, 0.058, 0.0558, 0.05518", \
-            "0.3407, 0.2971, 0.198, 0.1222, 0.08888, 0.07407", \
-            "0.6488, 0.6, 0.4598, 0.2806, 0.1739, 0.1271" \
+            "0.05086, 0.05156, 0.05342, 0.05438, 0.05388, 0.05468", \
+            "0.05846, 0.05301, 0.05256, 0.05376, 0.05381, 0.05406", \
+            "0.0777, 0.06577, 0.05759, 0.05496, 0.05447, 0.05449", \
+            "0.1548, 0.1347, 0.1043, 0.0817, 0.06833, 0.06212", \
+            "0.2556, 0.2312, 0.1849, 0.1388, 0.1047, 0.08514" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "-0.02203, -0.02294, -0.02151, -0.02085, -0.02068, -0.02069", \
-            "-0.008049, -0.01861, -0.02153, -0.02088, -0.02064, -0.02056", \
-            "0.0422, 0.0184, -0.00911, -0.01686, -0.01914, -0.01991", \
-            "0.2645, 0.2244, 0.1313, 0.04548, 0.01031, -0.003258", \
-            "0.5681, 0.5226, 0.3926, 0.2125, 0.09099, 0.04362" \
+            "-0.01193, -0.0203, -0.02188, -0.02099, -0.0207, -0.0206", \
+            "0.007575, -0.006233, -0.01684, -0.01967, -0.0204, -0.02058", \
+            "0.08205, 0.06149, 0.02716, 0.003832, -0.008308, -0.01373", \
+            "0.1798, 0.1552, 0.104, 0.05458, 0.0225, 0.005634" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.06444, 0.06437, 0.06441, 0.06511, 0.06436, 0.06435", \
-            "0.06523, 0.06521, 0.06532, 0.06956, 0.06962, 0.06965", \
-            "0.07296, 0.07293, 0.07315, 0.07231, 0.0723, 0.07229", \
-            "0.1122, 0.112, 0.1122, 0.1109, 0.1108, 0.1108", \
-            "0.167, 0.1669, 0.1671, 0.1663, 0.1661, 0.1661" \
+            "0.06531, 0.0653, 0.06555, 0.06634, 0.06638, 0.06639", \
+            "0.07202, 0.07207, 0.07259, 0.07099, 0.071, 0.071", \
+            "0.1027, 0.1026, 0.1024, 0.1017, 0.1017, 0.1018", \
+            "0.1441, 0.1442, 0.1443, 0.144, 0.144, 0.144" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_16_fast_1p32V_m40C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02281, 0.02285, 0.02287, 0.02305, 0.02298, 0.02323", \
-            "0.02327, 0.02337, 0.02344, 0.02362, 0.02366, 0.02365", \
-            "0.03392, 0.03403, 0.03434, 0.03448, 0.03459, 0.03461", \
-            "0.09376, 0.09282, 0.09132, 0.09068, 0.09075, 0.09078", \
-            "0.1698, 0.1696, 0.1686, 0.1668, 0.1661, 0.166" \
+            "0.02307, 0.02316, 0.0232, 0.02346, 0.02345, 0.02346", \
+            "0.02823, 0.0283, 0.02834, 0.02879, 0.02895, 0.02895", \
+            "0.05342, 0.05288, 0.05259, 0.05257, 0.0525, 0.05249", \
+            "0.08848, 0.0873, 0.08631, 0.086, 0.08606, 0.08604" \
           );
         }
       }

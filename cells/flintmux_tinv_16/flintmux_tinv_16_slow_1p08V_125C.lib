@@ -85,9 +85,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.08267, 0.1316, 0.2949, 0.7257, 1.694, 3.308", \
             "0.1437, 0.2108, 0.386, 0.8182, 1.787, 3.401", \
-            "0.2641, 0.3757, 0.6121, 1.069, 2.042, 3.657", \
-            "0.5342, 0.7293, 1.175, 1.847, 2.929, 4.569", \
-            "0.7664, 1.024, 1.649, 2.596, 3.93, 5.693" \
+            "0.2179, 0.3111, 0.5246, 0.9704, 1.941, 3.555", \
+            "0.3673, 0.5206, 0.8711, 1.446, 2.465, 4.085", \
+            "0.4778, 0.6889, 1.182, 1.951, 3.124, 4.797" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -96,9 +96,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.03655, 0.09496, 0.3237, 0.94, 2.327, 4.637", \
             "0.06451, 0.1254, 0.3414, 0.9518, 2.338, 4.649", \
-            "0.1503, 0.2283, 0.4348, 1.005, 2.374, 4.683", \
-            "0.4923, 0.5847, 0.8687, 1.407, 2.642, 4.861", \
-            "0.9531, 1.035, 1.383, 2.006, 3.187, 5.261" \
+            "0.1011, 0.1753, 0.3863, 0.9699, 2.347, 4.657", \
+            "0.2181, 0.3178, 0.5807, 1.123, 2.405, 4.669", \
+            "0.3614, 0.4853, 0.8249, 1.412, 2.617, 4.769" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -107,9 +107,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.07564, 0.1173, 0.2452, 0.5764, 1.322, 2.564", \
             "0.1336, 0.1936, 0.3443, 0.6821, 1.429, 2.671", \
-            "0.2459, 0.3441, 0.563, 0.9498, 1.711, 2.956", \
-            "0.5112, 0.6912, 1.1, 1.716, 2.658, 3.981", \
-            "0.7398, 0.9876, 1.565, 2.434, 3.643, 5.162" \
+            "0.2094, 0.2917, 0.4836, 0.8504, 1.603, 2.846", \
+            "0.3624, 0.5019, 0.815, 1.326, 2.173, 3.441", \
+            "0.4736, 0.6706, 1.111, 1.8, 2.827, 4.203" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -118,9 +118,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.03374, 0.07654, 0.2395, 0.6825, 1.682, 3.347", \
             "0.06347, 0.1136, 0.2716, 0.7018, 1.698, 3.363", \
-            "0.1489, 0.2153, 0.388, 0.7924, 1.757, 3.412", \
-            "0.4867, 0.5694, 0.8196, 1.262, 2.163, 3.717", \
-            "0.9335, 1.014, 1.32, 1.855, 2.793, 4.293" \
+            "0.1026, 0.1621, 0.3294, 0.7392, 1.715, 3.375", \
+            "0.2286, 0.3049, 0.5204, 0.9396, 1.84, 3.424", \
+            "0.3748, 0.4749, 0.7486, 1.23, 2.127, 3.626" \
           );
         }
       }
@@ -134,9 +134,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.1169, 0.1599, 0.3145, 0.7275, 1.652, 3.194", \
             "0.1542, 0.1975, 0.3542, 0.765, 1.69, 3.231", \
-            "0.2343, 0.2779, 0.4331, 0.8441, 1.769, 3.31", \
-            "0.4137, 0.4595, 0.6138, 1.024, 1.949, 3.49", \
-            "0.5552, 0.6049, 0.7593, 1.169, 2.094, 3.635" \
+            "0.229, 0.2725, 0.428, 0.839, 1.764, 3.305", \
+            "0.3627, 0.4075, 0.5624, 0.973, 1.898, 3.439", \
+            "0.456, 0.5034, 0.658, 1.068, 1.993, 3.534" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -145,9 +145,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.03337, 0.09213, 0.3223, 0.9387, 2.325, 4.637", \
             "0.03371, 0.09243, 0.3229, 0.9386, 2.325, 4.637", \
-            "0.03499, 0.09265, 0.3225, 0.9388, 2.325, 4.637", \
-            "0.0424, 0.09576, 0.323, 0.9384, 2.325, 4.637", \
-            "0.05233, 0.1008, 0.3239, 0.9386, 2.325, 4.636" \
+            "0.03476, 0.09264, 0.3224, 0.9387, 2.325, 4.637", \
+            "0.04023, 0.0949, 0.3229, 0.9384, 2.325, 4.637", \
+            "0.04748, 0.09859, 0.3235, 0.9385, 2.325, 4.636" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -156,9 +156,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.08254, 0.1204, 0.2446, 0.5728, 1.309, 2.536", \
             "0.1302, 0.1702, 0.2948, 0.6221, 1.358, 2.585", \
-            "0.2316, 0.2831, 0.4109, 0.7372, 1.473, 2.699", \
-            "0.415, 0.5168, 0.6902, 1.019, 1.751, 2.976", \
-            "0.4008, 0.5527, 0.7966, 1.164, 1.896, 3.118" \
+            "0.2005, 0.2455, 0.3717, 0.6987, 1.435, 2.661", \
+            "0.3106, 0.3741, 0.5084, 0.8345, 1.57, 2.796", \
+            "0.3635, 0.4461, 0.5963, 0.9222, 1.656, 2.882" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -167,9 +167,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.03017, 0.07255, 0.2367, 0.6807, 1.68, 3.346", \
             "0.03538, 0.07573, 0.2376, 0.6808, 1.68, 3.346", \
-            "0.05924, 0.09397, 0.2434, 0.6819, 1.68, 3.346", \
-            "0.142, 0.1863, 0.3007, 0.6962, 1.684, 3.347", \
-            "0.2255, 0.285, 0.4097, 0.7519, 1.698, 3.351" \
+            "0.04767, 0.08436, 0.2408, 0.6816, 1.68, 3.346", \
+            "0.08657, 0.1188, 0.2549, 0.6868, 1.683, 3.347", \
+            "0.1253, 0.1583, 0.2782, 0.6937, 1.686, 3.349" \
           );
         }
       }
@@ -183,9 +183,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.0649, 0.0649, 0.0649, 0.0649, 0.0649, 0.0649", \
             "0.1117, 0.1117, 0.1117, 0.1117, 0.1117, 0.1117", \
-            "0.2172, 0.2172, 0.2172, 0.2172, 0.2172, 0.2172", \
-            "0.5268, 0.5268, 0.5268, 0.5268, 0.5268, 0.5268", \
-            "0.87, 0.87, 0.87, 0.87, 0.87, 0.87" \
+            "0.1844, 0.1844, 0.1844, 0.1844, 0.1844, 0.1844", \
+            "0.3375, 0.3375, 0.3375, 0.3375, 0.3375, 0.3375", \
+            "0.467, 0.467, 0.467, 0.467, 0.467, 0.467" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03533, 0.03533, 0.03533, 0.03533, 0.03533, 0.03533", \
-            "0.06578, 0.06578, 0.06578, 0.06578, 0.06578, 0.06578", \
-            "0.1616, 0.1616, 0.1616, 0.1616, 0.1616, 0.1616", \
-            "0.5157, 0.5157, 0.5157, 0.5157, 0.5157, 0.5157", \
-            "0.971, 0.971, 0.971, 0.971, 0.971, 0.971" \
+            "0.06579, 0.06579, 0.06579, 0.06579, 0.06579, 0.06579", \
+            "0.13, 0.13, 0.13, 0.13, 0.13, 0.13", \
+            "0.3145, 0.3145, 0.3145, 0.3145, 0.3145, 0.3145", \
+            "0.5037, 0.5037, 0.5037, 0.5037, 0.5037, 0.5037" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -205,9 +205,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.1233, 0.1233, 0.1233, 0.1233, 0.1233, 0.1233", \
             "0.1587, 0.1587, 0.1587, 0.1587, 0.1587, 0.1587", \
-            "0.2344, 0.2344, 0.2344, 0.2344, 0.2344, 0.2344", \
-            "0.4241, 0.4241, 0.4241, 0.4241, 0.4241, 0.4241", \
-            "0.5894, 0.5894, 0.5894, 0.5894, 0.5894, 0.5894" \
+            "0.225, 0.225, 0.225, 0.225, 0.225, 0.225", \
+            "0.357, 0.357, 0.357, 0.357, 0.357, 0.357", \
+            "0.4552, 0.4552, 0.4552, 0.4552, 0.4552, 0.4552" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -216,9 +216,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.056, 0.056, 0.056, 0.056, 0.056, 0.056", \
             "0.05762, 0.05762, 0.05762, 0.05762, 0.05762, 0.05762", \
-            "0.06857, 0.06857, 0.06857, 0.06857, 0.06857, 0.06857", \
-            "0.1255, 0.1255, 0.1255, 0.1255, 0.1255, 0.1255", \
-            "0.1875, 0.1875, 0.1875, 0.1875, 0.1875, 0.1875" \
+            "0.06482, 0.06482, 0.06482, 0.06482, 0.06482, 0.06482", \
+            "0.09735, 0.09735, 0.09735, 0.09735, 0.09735, 0.09735", \
+            "0.1325, 0.1325, 0.1325, 0.1325, 0.1325, 0.1325" \
           );
         }
       }
@@ -228,11 +228,11 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03123, 0.0327, 0.03369, 0.0339, 0.03409, 0.03417", \
+            "0.03123, 0.0327, 0.03369, 0.0339, 0.03409, 0.0342", \
             "0.03134, 0.03173, 0.03302, 0.03368, 0.03399, 0.03405", \
-            "0.03609, 0.03249, 0.03238, 0.03316, 0.03371, 0.03394", \
-            "0.0663, 0.04953, 0.03768, 0.03456, 0.03392, 0.03393", \
-            "0.1106, 0.08654, 0.05396, 0.04138, 0.03693, 0.03537" \
+            "0.03325, 0.03185, 0.03225, 0.03314, 0.03371, 0.03395", \
+            "0.04444, 0.03817, 0.03446, 0.03339, 0.03346, 0.03371", \
+            "0.05996, 0.04983, 0.04107, 0.03649, 0.03467, 0.0342" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -241,9 +241,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "-0.01472, -0.01355, -0.01262, -0.01258, -0.01248, -0.01246", \
             "-0.01381, -0.01447, -0.01328, -0.0127, -0.01251, -0.01244", \
-            "-0.006841, -0.01257, -0.01359, -0.01313, -0.01281, -0.01268", \
-            "0.02434, 0.008756, -0.006187, -0.01073, -0.01196, -0.01229", \
-            "0.06735, 0.04656, 0.01381, -0.002149, -0.008099, -0.01024" \
+            "-0.01063, -0.01386, -0.0139, -0.01322, -0.01285, -0.0127", \
+            "0.002417, -0.005446, -0.01079, -0.01246, -0.0127, -0.01267", \
+            "0.01855, 0.007833, -0.003163, -0.008776, -0.01108, -0.01185" \
           );
         }
       }
@@ -255,9 +255,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.04043, 0.04039, 0.0404, 0.03967, 0.03966, 0.03965", \
             "0.0399, 0.03988, 0.03977, 0.03952, 0.0395, 0.0395", \
-            "0.04028, 0.04026, 0.04068, 0.04069, 0.04071, 0.0407", \
-            "0.04468, 0.04464, 0.0446, 0.0446, 0.0446, 0.04459", \
-            "0.05223, 0.05221, 0.05228, 0.05227, 0.05226, 0.05225" \
+            "0.04034, 0.04032, 0.03994, 0.03992, 0.03991, 0.03991", \
+            "0.04409, 0.04411, 0.04393, 0.04392, 0.04392, 0.04391", \
+            "0.04989, 0.04985, 0.04979, 0.04983, 0.04984, 0.04983" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -266,9 +266,9 @@ library (flintmux_tinv_16_slow_1p08V_125C) {
           values ( \
             "0.01526, 0.01527, 0.01525, 0.01526, 0.01526, 0.01526", \
             "0.0145, 0.01453, 0.01452, 0.01453, 0.01453, 0.01453", \
-            "0.01455, 0.01462, 0.01466, 0.01467, 0.01467, 0.01467", \
-            "0.02077, 0.02081, 0.02102, 0.02116, 0.02121, 0.02122", \
-            "0.03304, 0.03254, 0.03234, 0.0325, 0.03262, 0.03266" \
+            "0.01449, 0.01455, 0.01461, 0.01464, 0.01464, 0.01464", \
+            "0.0171, 0.01714, 0.01717, 0.01718, 0.01718, 0.01718", \
+            "0.02163, 0.02162, 0.02161, 0.02161, 0.02161, 0.02161" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.05782, 0.09068, 0.1957, 0.4702, 1.088, 2.117", \
             "0.1103, 0.1605, 0.2811, 0.559, 1.177, 2.206", \
-            "0.2001, 0.2823, 0.4645, 0.7813, 1.409, 2.439", \
-            "0.3883, 0.5285, 0.8687, 1.402, 2.19, 3.282", \
-            "0.5261, 0.7432, 1.212, 1.963, 3.009, 4.28" \
+            "0.1534, 0.2205, 0.3767, 0.6756, 1.297, 2.326", \
+            "0.2464, 0.3621, 0.6352, 1.078, 1.788, 2.84", \
+            "0.309, 0.4672, 0.8439, 1.453, 2.339, 3.492" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -96,9 +96,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.02596, 0.06371, 0.2104, 0.6087, 1.505, 3", \
             "0.05435, 0.0966, 0.2326, 0.6214, 1.517, 3.011", \
-            "0.1391, 0.1926, 0.3372, 0.6923, 1.558, 3.045", \
-            "0.4812, 0.5342, 0.7402, 1.129, 1.906, 3.282", \
-            "0.9382, 0.9799, 1.205, 1.686, 2.498, 3.792" \
+            "0.0803, 0.1323, 0.275, 0.6415, 1.52, 3.012", \
+            "0.1888, 0.2631, 0.4654, 0.8377, 1.635, 3.054", \
+            "0.3039, 0.4036, 0.6695, 1.117, 1.91, 3.242" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -107,9 +107,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.0533, 0.08073, 0.16, 0.3589, 0.8058, 1.55", \
             "0.1007, 0.1437, 0.2466, 0.4562, 0.905, 1.65", \
-            "0.1867, 0.2589, 0.4212, 0.6886, 1.166, 1.918", \
-            "0.3761, 0.5108, 0.8196, 1.293, 1.971, 2.846", \
-            "0.524, 0.7289, 1.167, 1.842, 2.765, 3.848" \
+            "0.1494, 0.208, 0.3427, 0.5843, 1.045, 1.791", \
+            "0.2466, 0.3543, 0.5922, 0.9726, 1.557, 2.362", \
+            "0.3113, 0.4626, 0.7988, 1.328, 2.085, 3.027" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -118,9 +118,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "0.02401, 0.05049, 0.1479, 0.4146, 1.019, 2.025", \
             "0.05276, 0.08561, 0.1836, 0.4376, 1.035, 2.041", \
-            "0.1365, 0.1785, 0.2969, 0.5434, 1.109, 2.095", \
-            "0.4677, 0.5136, 0.6822, 0.9936, 1.556, 2.473", \
-            "0.907, 0.9473, 1.136, 1.526, 2.161, 3.088" \
+            "0.08266, 0.1199, 0.2283, 0.4746, 1.049, 2.044", \
+            "0.1968, 0.252, 0.4039, 0.6858, 1.231, 2.152", \
+            "0.3143, 0.3951, 0.5959, 0.9446, 1.53, 2.428" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.07756, 0.1061, 0.2089, 0.4836, 1.098, 2.123", \
-            "0.1101, 0.1389, 0.2427, 0.5183, 1.133, 2.157", \
-            "0.1701, 0.1993, 0.3023, 0.5751, 1.19, 2.214", \
-            "0.2974, 0.3289, 0.4314, 0.7038, 1.318, 2.342", \
-            "0.3779, 0.4129, 0.5155, 0.7878, 1.402, 2.426" \
+            "0.11, 0.1389, 0.2428, 0.5177, 1.132, 2.156", \
+            "0.1613, 0.1903, 0.2935, 0.567, 1.181, 2.206", \
+            "0.2482, 0.2788, 0.3816, 0.6547, 1.269, 2.293", \
+            "0.3072, 0.3403, 0.443, 0.7159, 1.33, 2.354" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02148, 0.05942, 0.2083, 0.6069, 1.504, 2.998", \
-            "0.02175, 0.05963, 0.2084, 0.6069, 1.504, 2.998", \
-            "0.0232, 0.06003, 0.2085, 0.6069, 1.504, 2.998", \
-            "0.03003, 0.06293, 0.2089, 0.607, 1.504, 2.998", \
-            "0.03771, 0.06712, 0.2098, 0.6072, 1.504, 2.998" \
+            "0.02178, 0.05953, 0.2086, 0.6069, 1.504, 2.998", \
+            "0.02289, 0.05995, 0.2085, 0.6069, 1.504, 2.998", \
+            "0.02785, 0.062, 0.2089, 0.607, 1.504, 2.998", \
+            "0.03376, 0.06527, 0.2094, 0.6071, 1.504, 2.998" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.0564, 0.08015, 0.1558, 0.3545, 0.8004, 1.543", \
-            "0.09726, 0.1238, 0.2001, 0.3985, 0.8442, 1.587", \
-            "0.169, 0.2082, 0.2905, 0.4877, 0.9327, 1.675", \
-            "0.2205, 0.3018, 0.4353, 0.65, 1.094, 1.834", \
-            "0.1141, 0.1945, 0.359, 0.6142, 1.075, 1.814" \
+            "0.09433, 0.1204, 0.1967, 0.3951, 0.8407, 1.584", \
+            "0.1386, 0.1696, 0.2478, 0.4461, 0.8915, 1.634", \
+            "0.1945, 0.241, 0.3295, 0.5274, 0.9723, 1.715", \
+            "0.205, 0.2665, 0.3712, 0.5727, 1.017, 1.759" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01929, 0.04488, 0.1436, 0.4119, 1.016, 2.023", \
-            "0.02547, 0.04921, 0.145, 0.4122, 1.016, 2.023", \
-            "0.04788, 0.06977, 0.1532, 0.4144, 1.016, 2.023", \
-            "0.1131, 0.1469, 0.2228, 0.4419, 1.023, 2.025", \
-            "0.1769, 0.2237, 0.3161, 0.5209, 1.061, 2.036" \
+            "0.02454, 0.04855, 0.1448, 0.4122, 1.016, 2.023", \
+            "0.03541, 0.05704, 0.1483, 0.4133, 1.016, 2.023", \
+            "0.06609, 0.08692, 0.1635, 0.4186, 1.019, 2.024", \
+            "0.09557, 0.1183, 0.1872, 0.4284, 1.023, 2.027" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.04605, 0.04605, 0.04605, 0.04605, 0.04605, 0.04605", \
-            "0.08889, 0.08889, 0.08889, 0.08889, 0.08889, 0.08889", \
-            "0.1819, 0.1819, 0.1819, 0.1819, 0.1819, 0.1819", \
-            "0.4693, 0.4693, 0.4693, 0.4693, 0.4693, 0.4693", \
-            "0.7788, 0.7788, 0.7788, 0.7788, 0.7788, 0.7788" \
+            "0.08556, 0.08556, 0.08556, 0.08556, 0.08556, 0.08556", \
+            "0.1397, 0.1397, 0.1397, 0.1397, 0.1397, 0.1397", \
+            "0.2572, 0.2572, 0.2572, 0.2572, 0.2572, 0.2572", \
+            "0.3626, 0.3626, 0.3626, 0.3626, 0.3626, 0.3626" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.02509, 0.02509, 0.02509, 0.02509, 0.02509, 0.02509", \
-            "0.0571, 0.0571, 0.0571, 0.0571, 0.0571, 0.0571", \
-            "0.1501, 0.1501, 0.1501, 0.1501, 0.1501, 0.1501", \
-            "0.4997, 0.4997, 0.4997, 0.4997, 0.4997, 0.4997", \
-            "0.9463, 0.9463, 0.9463, 0.9463, 0.9463, 0.9463" \
+            "0.05398, 0.05398, 0.05398, 0.05398, 0.05398, 0.05398", \
+            "0.1083, 0.1083, 0.1083, 0.1083, 0.1083, 0.1083", \
+            "0.2615, 0.2615, 0.2615, 0.2615, 0.2615, 0.2615", \
+            "0.424, 0.424, 0.424, 0.424, 0.424, 0.424" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.08471, 0.08471, 0.08471, 0.08471, 0.08471, 0.08471", \
-            "0.1147, 0.1147, 0.1147, 0.1147, 0.1147, 0.1147", \
-            "0.1743, 0.1743, 0.1743, 0.1743, 0.1743, 0.1743", \
-            "0.3194, 0.3194, 0.3194, 0.3194, 0.3194, 0.3194", \
-            "0.4365, 0.4365, 0.4365, 0.4365, 0.4365, 0.4365" \
+            "0.1141, 0.1141, 0.1141, 0.1141, 0.1141, 0.1141", \
+            "0.1615, 0.1615, 0.1615, 0.1615, 0.1615, 0.1615", \
+            "0.2521, 0.2521, 0.2521, 0.2521, 0.2521, 0.2521", \
+            "0.3187, 0.3187, 0.3187, 0.3187, 0.3187, 0.3187" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.03836, 0.03836, 0.03836, 0.03836, 0.03836, 0.03836", \
-            "0.04023, 0.04023, 0.04023, 0.04023, 0.04023, 0.04023", \
-            "0.0521, 0.0521, 0.0521, 0.0521, 0.0521, 0.0521", \
-            "0.101, 0.101, 0.101, 0.101, 0.101, 0.101", \
-            "0.1484, 0.1484, 0.1484, 0.1484, 0.1484, 0.1484" \
+            "0.04, 0.04, 0.04, 0.04, 0.04, 0.04", \
+            "0.04708, 0.04708, 0.04708, 0.04708, 0.04708, 0.04708", \
+            "0.07382, 0.07382, 0.07382, 0.07382, 0.07382, 0.07382", \
+            "0.1005, 0.1005, 0.1005, 0.1005, 0.1005, 0.1005" \
           );
         }
       }
@@ -228,11 +228,11 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
-            "0.03969, 0.04122, 0.04278, 0.04337, 0.04291, 0.04313", \
+            "0.03969, 0.04121, 0.04278, 0.04337, 0.04291, 0.0432", \
             "0.04174, 0.04036, 0.04154, 0.04266, 0.04312, 0.0433", \
-            "0.05769, 0.0463, 0.04238, 0.04231, 0.04281, 0.04313", \
-            "0.1375, 0.1084, 0.06821, 0.05294, 0.04719, 0.04518", \
-            "0.2496, 0.2126, 0.1347, 0.08297, 0.06254, 0.05382" \
+            "0.04736, 0.04275, 0.04146, 0.042, 0.04272, 0.0431", \
+            "0.0755, 0.06303, 0.05195, 0.04629, 0.04412, 0.0436", \
+            "0.1117, 0.09516, 0.07369, 0.05912, 0.05082, 0.04718" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -241,9 +241,9 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           values ( \
             "-0.0188, -0.01793, -0.01669, -0.01624, -0.01622, -0.01618", \
             "-0.01458, -0.01827, -0.01753, -0.01654, -0.01625, -0.01614", \
-            "0.003218, -0.009715, -0.0161, -0.01665, -0.0165, -0.01639", \
-            "0.0803, 0.05454, 0.01286, -0.005725, -0.01178, -0.01394", \
-            "0.1877, 0.156, 0.08355, 0.02591, 0.003277, -0.005479" \
+            "-0.007827, -0.01502, -0.01735, -0.01706, -0.01667, -0.01647", \
+            "0.02093, 0.0074, -0.00645, -0.01261, -0.01489, -0.01561", \
+            "0.05609, 0.03965, 0.01524, -0.0003599, -0.0085, -0.01202" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.05151, 0.05146, 0.05144, 0.05238, 0.05154, 0.05151", \
-            "0.05118, 0.05115, 0.05143, 0.05165, 0.05166, 0.05166", \
-            "0.05303, 0.05303, 0.05236, 0.05279, 0.05278, 0.05169", \
-            "0.06588, 0.06587, 0.06564, 0.06619, 0.06617, 0.06617", \
-            "0.08533, 0.08533, 0.08521, 0.08539, 0.08535, 0.08533" \
+            "0.05119, 0.05117, 0.05182, 0.05255, 0.05257, 0.05258", \
+            "0.05302, 0.05303, 0.05379, 0.05249, 0.05248, 0.05314", \
+            "0.06319, 0.06315, 0.06329, 0.06383, 0.06385, 0.06386", \
+            "0.07758, 0.07748, 0.07763, 0.07791, 0.07796, 0.07795" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_16_typ_1p20V_25C) {
           index_2 ("0.016, 0.08, 0.32, 0.96, 2.4, 4.8");
           values ( \
             "0.01877, 0.0188, 0.01879, 0.0188, 0.01876, 0.01876", \
-            "0.01804, 0.01811, 0.01814, 0.01851, 0.01852, 0.01853", \
-            "0.02005, 0.02022, 0.02032, 0.02037, 0.02038, 0.02039", \
-            "0.04027, 0.03974, 0.0396, 0.03985, 0.03999, 0.04005", \
-            "0.07055, 0.06968, 0.06853, 0.06796, 0.06804, 0.06809" \
+            "0.01806, 0.01812, 0.01815, 0.01864, 0.01865, 0.01866", \
+            "0.01915, 0.01922, 0.01925, 0.01909, 0.01909, 0.01909", \
+            "0.027, 0.02699, 0.02699, 0.02703, 0.02703, 0.02703", \
+            "0.03888, 0.03858, 0.0384, 0.03837, 0.03841, 0.03841" \
           );
         }
       }

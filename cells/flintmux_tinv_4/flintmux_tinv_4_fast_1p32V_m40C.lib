@@ -84,10 +84,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02632, 0.04697, 0.116, 0.2961, 0.7002, 1.373", \
-            "0.04857, 0.07764, 0.1543, 0.3364, 0.741, 1.414", \
-            "0.09776, 0.1408, 0.2489, 0.4538, 0.8628, 1.537", \
-            "0.1841, 0.3185, 0.5, 0.8089, 1.315, 2.023", \
-            "0.2316, 0.4438, 0.7622, 1.157, 1.789, 2.608" \
+            "0.04147, 0.07103, 0.1486, 0.3307, 0.7352, 1.408", \
+            "0.06112, 0.1069, 0.2187, 0.4277, 0.8384, 1.512", \
+            "0.09577, 0.1736, 0.3577, 0.6798, 1.199, 1.919", \
+            "0.1194, 0.2221, 0.464, 0.8795, 1.534, 2.375" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01992, 0.04461, 0.1399, 0.3944, 0.967, 1.921", \
-            "0.04746, 0.07014, 0.1569, 0.4066, 0.9786, 1.933", \
-            "0.1406, 0.1576, 0.24, 0.4664, 1.018, 1.968", \
-            "0.5272, 0.5356, 0.5957, 0.8107, 1.306, 2.179", \
-            "1.044, 1.051, 1.093, 1.281, 1.773, 2.598" \
+            "0.03499, 0.06062, 0.1481, 0.3971, 0.9688, 1.923", \
+            "0.06193, 0.09815, 0.1963, 0.4273, 0.9762, 1.924", \
+            "0.1358, 0.1954, 0.3416, 0.6183, 1.14, 2.016", \
+            "0.2164, 0.2949, 0.4833, 0.8216, 1.401, 2.264" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02355, 0.03858, 0.08701, 0.2135, 0.4978, 0.971", \
-            "0.04656, 0.07156, 0.1315, 0.262, 0.5467, 1.02", \
-            "0.08844, 0.1325, 0.2278, 0.3913, 0.6901, 1.166", \
-            "0.1052, 0.2706, 0.4664, 0.7462, 1.166, 1.712", \
-            "0.06339, 0.2984, 0.6878, 1.081, 1.637, 2.313" \
+            "0.0378, 0.06251, 0.1231, 0.2538, 0.5384, 1.012", \
+            "0.0552, 0.0957, 0.1894, 0.3546, 0.6552, 1.131", \
+            "0.08142, 0.1537, 0.3182, 0.5912, 1.012, 1.566", \
+            "0.09414, 0.191, 0.4129, 0.777, 1.326, 2.005" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01506, 0.03144, 0.0954, 0.2672, 0.654, 1.298", \
-            "0.04386, 0.05988, 0.1186, 0.2841, 0.6685, 1.312", \
-            "0.1351, 0.1491, 0.2082, 0.3623, 0.7252, 1.359", \
-            "0.5077, 0.5174, 0.5688, 0.7253, 1.07, 1.649", \
-            "1.007, 1.015, 1.058, 1.206, 1.558, 2.131" \
+            "0.02903, 0.0477, 0.1077, 0.2726, 0.6561, 1.3", \
+            "0.05548, 0.08337, 0.1554, 0.3141, 0.6752, 1.305", \
+            "0.129, 0.1804, 0.2949, 0.4997, 0.8682, 1.453", \
+            "0.2091, 0.28, 0.4364, 0.6937, 1.119, 1.724" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02783, 0.04661, 0.1142, 0.2939, 0.6976, 1.37", \
-            "0.04719, 0.0758, 0.1533, 0.334, 0.7374, 1.41", \
-            "0.03692, 0.0957, 0.2252, 0.434, 0.8439, 1.517", \
-            "-0.2882, -0.1026, 0.2894, 0.7054, 1.228, 1.944", \
-            "-0.775, -0.5899, 0.1145, 0.8103, 1.554, 2.391" \
+            "0.04322, 0.06907, 0.1431, 0.3239, 0.7273, 1.4", \
+            "0.04336, 0.08978, 0.1947, 0.3958, 0.8045, 1.477", \
+            "-0.06942, 0.04239, 0.2591, 0.5754, 1.07, 1.779", \
+            "-0.3018, -0.1217, 0.2181, 0.6777, 1.308, 2.112" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01855, 0.04327, 0.1379, 0.3924, 0.9652, 1.92", \
-            "0.03356, 0.05912, 0.1466, 0.3941, 0.9657, 1.92", \
-            "0.07509, 0.1145, 0.2066, 0.4231, 0.9728, 1.922", \
-            "0.193, 0.2609, 0.4662, 0.6755, 1.123, 1.997", \
-            "0.3354, 0.4016, 0.6809, 1.065, 1.447, 2.225" \
+            "0.02921, 0.05413, 0.1437, 0.3934, 0.9653, 1.92", \
+            "0.05762, 0.08832, 0.179, 0.4135, 0.9702, 1.92", \
+            "0.1499, 0.2022, 0.3232, 0.5638, 1.082, 1.979", \
+            "0.2541, 0.3282, 0.4891, 0.7634, 1.287, 2.151" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04964, 0.06361, 0.1114, 0.2379, 0.5235, 0.9961", \
-            "0.07969, 0.09488, 0.1434, 0.2707, 0.555, 1.028", \
-            "0.1231, 0.1425, 0.1941, 0.3209, 0.6048, 1.078", \
-            "0.2026, 0.2372, 0.3089, 0.445, 0.7311, 1.205", \
-            "0.227, 0.2788, 0.3794, 0.5408, 0.8387, 1.315" \
+            "0.07519, 0.09014, 0.1385, 0.2662, 0.5495, 1.022", \
+            "0.1097, 0.1274, 0.1776, 0.3045, 0.5887, 1.062", \
+            "0.167, 0.1934, 0.2522, 0.3812, 0.6657, 1.139", \
+            "0.2013, 0.2363, 0.3063, 0.441, 0.7282, 1.202" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01349, 0.02967, 0.09288, 0.2646, 0.6513, 1.296", \
-            "0.01569, 0.03137, 0.09366, 0.2648, 0.6512, 1.296", \
-            "0.02256, 0.03741, 0.09595, 0.2655, 0.6516, 1.296", \
-            "0.04491, 0.06217, 0.1171, 0.2752, 0.6539, 1.296", \
-            "0.07061, 0.09291, 0.1536, 0.3031, 0.668, 1.302" \
+            "0.01522, 0.03097, 0.09333, 0.265, 0.6514, 1.296", \
+            "0.02006, 0.03487, 0.09476, 0.2655, 0.6516, 1.296", \
+            "0.0335, 0.04815, 0.1025, 0.2676, 0.6523, 1.296", \
+            "0.04685, 0.06236, 0.1148, 0.2739, 0.6556, 1.297" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03749, 0.03749, 0.03749, 0.03749, 0.03749, 0.03749", \
-            "0.06066, 0.06066, 0.06066, 0.06066, 0.06066, 0.06066", \
-            "0.1004, 0.1004, 0.1004, 0.1004, 0.1004, 0.1004", \
-            "0.1895, 0.1895, 0.1895, 0.1895, 0.1895, 0.1895", \
-            "0.2634, 0.2634, 0.2634, 0.2634, 0.2634, 0.2634" \
+            "0.05985, 0.05985, 0.05985, 0.05985, 0.05985, 0.05985", \
+            "0.09066, 0.09066, 0.09066, 0.09066, 0.09066, 0.09066", \
+            "0.1477, 0.1477, 0.1477, 0.1477, 0.1477, 0.1477", \
+            "0.1879, 0.1879, 0.1879, 0.1879, 0.1879, 0.1879" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02065, 0.02065, 0.02065, 0.02065, 0.02065, 0.02065", \
-            "0.03653, 0.03653, 0.03653, 0.03653, 0.03653, 0.03653", \
-            "0.07812, 0.07812, 0.07812, 0.07812, 0.07812, 0.07812", \
-            "0.2192, 0.2192, 0.2192, 0.2192, 0.2192, 0.2192", \
-            "0.3959, 0.3959, 0.3959, 0.3959, 0.3959, 0.3959" \
+            "0.03588, 0.03588, 0.03588, 0.03588, 0.03588, 0.03588", \
+            "0.06821, 0.06821, 0.06821, 0.06821, 0.06821, 0.06821", \
+            "0.1614, 0.1614, 0.1614, 0.1614, 0.1614, 0.1614", \
+            "0.2606, 0.2606, 0.2606, 0.2606, 0.2606, 0.2606" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01897, 0.01897, 0.01897, 0.01897, 0.01897, 0.01897", \
-            "0.02368, 0.02368, 0.02368, 0.02368, 0.02368, 0.02368", \
-            "0.05502, 0.05502, 0.05502, 0.05502, 0.05502, 0.05502", \
-            "0.3398, 0.3398, 0.3398, 0.3398, 0.3398, 0.3398", \
-            "0.6377, 0.6377, 0.6377, 0.6377, 0.6377, 0.6377" \
+            "0.02323, 0.02323, 0.02323, 0.02323, 0.02323, 0.02323", \
+            "0.0453, 0.0453, 0.0453, 0.0453, 0.0453, 0.0453", \
+            "0.1353, 0.1353, 0.1353, 0.1353, 0.1353, 0.1353", \
+            "0.254, 0.254, 0.254, 0.254, 0.254, 0.254" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02262, 0.02262, 0.02262, 0.02262, 0.02262, 0.02262", \
-            "0.07567, 0.07567, 0.07567, 0.07567, 0.07567, 0.07567", \
-            "0.2559, 0.2559, 0.2559, 0.2559, 0.2559, 0.2559", \
-            "1.158, 1.158, 1.158, 1.158, 1.158, 1.158", \
-            "2.307, 2.307, 2.307, 2.307, 2.307, 2.307" \
+            "0.07482, 0.07482, 0.07482, 0.07482, 0.07482, 0.07482", \
+            "0.2397, 0.2397, 0.2397, 0.2397, 0.2397, 0.2397", \
+            "0.9014, 0.9014, 0.9014, 0.9014, 0.9014, 0.9014", \
+            "1.783, 1.783, 1.783, 1.783, 1.783, 1.783" \
           );
         }
       }
@@ -228,11 +228,11 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01912, 0.02065, 0.02191, 0.02214, 0.0226, 0.02268", \
-            "0.02149, 0.02006, 0.02065, 0.02151, 0.02197, 0.02218", \
-            "0.04225, 0.03324, 0.02379, 0.02216, 0.02208, 0.02222", \
-            "0.1337, 0.1208, 0.08323, 0.04398, 0.03165, 0.02726", \
-            "0.2564, 0.2429, 0.1969, 0.1164, 0.06059, 0.04374" \
+            "0.01912, 0.02065, 0.02192, 0.02214, 0.0226, 0.02268", \
+            "0.02001, 0.01986, 0.02064, 0.02149, 0.02196, 0.02215", \
+            "0.02686, 0.02474, 0.02263, 0.02192, 0.02203, 0.02221", \
+            "0.05752, 0.0527, 0.04388, 0.03546, 0.02949, 0.02644", \
+            "0.09955, 0.09301, 0.07938, 0.063, 0.04867, 0.03933" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "-0.00588, -0.004304, -0.003205, -0.002818, -0.00267, -0.002741", \
-            "-0.003286, -0.005001, -0.004263, -0.003355, -0.002923, -0.002765", \
-            "0.0172, 0.009658, -0.0008944, -0.002853, -0.002898, -0.0028", \
-            "0.106, 0.09533, 0.06406, 0.02326, 0.006402, 0.001983", \
-            "0.2253, 0.214, 0.1767, 0.1066, 0.04052, 0.0183" \
+            "-0.005462, -0.005405, -0.004282, -0.003331, -0.002897, -0.00274", \
+            "0.0009144, -0.001284, -0.003031, -0.003223, -0.002992, -0.002834", \
+            "0.03076, 0.02551, 0.01597, 0.007901, 0.00303, 0.000694", \
+            "0.07203, 0.0651, 0.04993, 0.03251, 0.01918, 0.01139" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04226, 0.04228, 0.04219, 0.04158, 0.042, 0.04201", \
-            "0.0426, 0.04259, 0.04269, 0.04215, 0.04214, 0.04214", \
-            "0.04762, 0.04695, 0.04654, 0.04635, 0.04634, 0.04634", \
-            "0.0721, 0.07333, 0.06929, 0.06662, 0.06642, 0.06639", \
-            "0.1011, 0.1067, 0.1079, 0.09729, 0.09513, 0.0949" \
+            "0.04239, 0.04241, 0.04278, 0.0416, 0.04159, 0.0416", \
+            "0.04481, 0.0448, 0.0449, 0.04512, 0.04512, 0.04512", \
+            "0.05655, 0.05652, 0.05643, 0.05642, 0.05643, 0.05645", \
+            "0.07309, 0.07304, 0.0729, 0.07281, 0.07286, 0.07286" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_4_fast_1p32V_m40C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03078, 0.03078, 0.0308, 0.03051, 0.03013, 0.03081", \
-            "0.03095, 0.03096, 0.03098, 0.03145, 0.03163, 0.03163", \
-            "0.03424, 0.03427, 0.03428, 0.03432, 0.03435, 0.03436", \
-            "0.05267, 0.05269, 0.05283, 0.05284, 0.05294, 0.05295", \
-            "0.07958, 0.07953, 0.07972, 0.07986, 0.07995, 0.08001" \
+            "0.03088, 0.03089, 0.03093, 0.03131, 0.03167, 0.03167", \
+            "0.03321, 0.03324, 0.03324, 0.0333, 0.03323, 0.03323", \
+            "0.04477, 0.04474, 0.0448, 0.04477, 0.04482, 0.04482", \
+            "0.06107, 0.06113, 0.06112, 0.06114, 0.06116, 0.0612" \
           );
         }
       }

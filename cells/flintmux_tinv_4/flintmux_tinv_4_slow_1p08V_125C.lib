@@ -84,10 +84,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05474, 0.1045, 0.2748, 0.7252, 1.738, 3.425", \
-            "0.08701, 0.1408, 0.3146, 0.7667, 1.779, 3.467", \
-            "0.1583, 0.2402, 0.4378, 0.8925, 1.906, 3.594", \
-            "0.3539, 0.5036, 0.8328, 1.389, 2.42, 4.105", \
-            "0.4687, 0.7733, 1.217, 1.946, 3.091, 4.794" \
+            "0.08418, 0.1384, 0.3125, 0.7647, 1.777, 3.465", \
+            "0.1284, 0.2132, 0.4171, 0.8748, 1.889, 3.576", \
+            "0.2038, 0.358, 0.7051, 1.285, 2.337, 4.027", \
+            "0.2563, 0.4628, 0.9356, 1.698, 2.894, 4.626" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04126, 0.1033, 0.3357, 0.9551, 2.349, 4.671", \
-            "0.06439, 0.1197, 0.3476, 0.9665, 2.36, 4.682", \
-            "0.1558, 0.2076, 0.4054, 1.003, 2.394, 4.716", \
-            "0.5445, 0.5799, 0.7717, 1.276, 2.566, 4.858", \
-            "1.073, 1.095, 1.266, 1.77, 2.934, 5.107" \
+            "0.05959, 0.1154, 0.3432, 0.9621, 2.355, 4.678", \
+            "0.1025, 0.1649, 0.3698, 0.9658, 2.356, 4.678", \
+            "0.2096, 0.3176, 0.5708, 1.11, 2.402, 4.685", \
+            "0.3168, 0.4616, 0.7963, 1.387, 2.602, 4.772" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04336, 0.07619, 0.1906, 0.4948, 1.178, 2.317", \
-            "0.0795, 0.1214, 0.2417, 0.5466, 1.23, 2.369", \
-            "0.1485, 0.2194, 0.3773, 0.6978, 1.384, 2.523", \
-            "0.3088, 0.4669, 0.7613, 1.219, 1.981, 3.138", \
-            "0.3317, 0.6916, 1.126, 1.756, 2.677, 3.921" \
+            "0.07483, 0.1172, 0.238, 0.5431, 1.227, 2.365", \
+            "0.1134, 0.1842, 0.3456, 0.669, 1.355, 2.493", \
+            "0.18, 0.3145, 0.6064, 1.075, 1.85, 3.011", \
+            "0.2218, 0.4068, 0.8128, 1.446, 2.393, 3.657" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02689, 0.06688, 0.2177, 0.6191, 1.522, 3.027", \
-            "0.05561, 0.09185, 0.2359, 0.635, 1.538, 3.042", \
-            "0.1484, 0.1867, 0.3193, 0.6946, 1.586, 3.089", \
-            "0.5273, 0.5619, 0.7076, 1.057, 1.868, 3.311", \
-            "1.035, 1.063, 1.207, 1.579, 2.359, 3.717" \
+            "0.04897, 0.08595, 0.23, 0.6289, 1.532, 3.036", \
+            "0.08713, 0.1339, 0.2724, 0.6448, 1.533, 3.036", \
+            "0.1911, 0.2773, 0.4696, 0.8423, 1.653, 3.082", \
+            "0.2959, 0.4178, 0.6785, 1.116, 1.927, 3.279" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05436, 0.09833, 0.2618, 0.6982, 1.678, 3.311", \
-            "0.09598, 0.1468, 0.3137, 0.7489, 1.729, 3.362", \
-            "0.167, 0.2516, 0.4564, 0.8998, 1.88, 3.513", \
-            "0.1606, 0.3732, 0.8053, 1.383, 2.404, 4.042", \
-            "0.009968, 0.3655, 1.092, 1.917, 3.077, 4.758" \
+            "0.09301, 0.1427, 0.3094, 0.7442, 1.724, 3.357", \
+            "0.1417, 0.2127, 0.4015, 0.8422, 1.822, 3.456", \
+            "0.1761, 0.33, 0.6467, 1.183, 2.196, 3.833", \
+            "0.1087, 0.3573, 0.8341, 1.531, 2.656, 4.331" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04084, 0.1026, 0.3346, 0.9542, 2.348, 4.671", \
-            "0.05319, 0.1125, 0.3377, 0.9547, 2.349, 4.672", \
-            "0.1023, 0.1697, 0.3742, 0.9616, 2.35, 4.673", \
-            "0.2805, 0.4157, 0.6461, 1.114, 2.401, 4.686", \
-            "0.4635, 0.6771, 1.043, 1.433, 2.591, 4.771" \
+            "0.05143, 0.1108, 0.3371, 0.9546, 2.348, 4.672", \
+            "0.08187, 0.1445, 0.3585, 0.9584, 2.349, 4.672", \
+            "0.1963, 0.2865, 0.5146, 1.066, 2.385, 4.679", \
+            "0.3319, 0.4552, 0.7256, 1.281, 2.533, 4.745" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.1075, 0.1404, 0.2542, 0.5568, 1.236, 2.367", \
-            "0.1535, 0.187, 0.3015, 0.6035, 1.282, 2.413", \
-            "0.2506, 0.2882, 0.4045, 0.7072, 1.386, 2.517", \
-            "0.44, 0.4966, 0.6292, 0.9342, 1.614, 2.746", \
-            "0.5943, 0.6736, 0.8362, 1.152, 1.834, 2.966" \
+            "0.1513, 0.1847, 0.2993, 0.601, 1.28, 2.411", \
+            "0.229, 0.2652, 0.381, 0.6832, 1.362, 2.493", \
+            "0.3775, 0.4258, 0.5497, 0.853, 1.532, 2.664", \
+            "0.4818, 0.5434, 0.6803, 0.9858, 1.666, 2.798" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03046, 0.06838, 0.2163, 0.6175, 1.52, 3.026", \
-            "0.0318, 0.06936, 0.2167, 0.6175, 1.52, 3.025", \
-            "0.03906, 0.07475, 0.2185, 0.6179, 1.521, 3.025", \
-            "0.06826, 0.1028, 0.232, 0.6207, 1.522, 3.026", \
-            "0.1012, 0.1399, 0.263, 0.6304, 1.524, 3.027" \
+            "0.03164, 0.06931, 0.2168, 0.6175, 1.521, 3.025", \
+            "0.03679, 0.07288, 0.2178, 0.6179, 1.521, 3.026", \
+            "0.05658, 0.09001, 0.2243, 0.6193, 1.521, 3.026", \
+            "0.07678, 0.1105, 0.2356, 0.6211, 1.522, 3.027" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.07504, 0.07504, 0.07504, 0.07504, 0.07504, 0.07504", \
-            "0.1089, 0.1089, 0.1089, 0.1089, 0.1089, 0.1089", \
-            "0.1686, 0.1686, 0.1686, 0.1686, 0.1686, 0.1686", \
-            "0.3166, 0.3166, 0.3166, 0.3166, 0.3166, 0.3166", \
-            "0.4368, 0.4368, 0.4368, 0.4368, 0.4368, 0.4368" \
+            "0.11, 0.11, 0.11, 0.11, 0.11, 0.11", \
+            "0.1668, 0.1668, 0.1668, 0.1668, 0.1668, 0.1668", \
+            "0.2816, 0.2816, 0.2816, 0.2816, 0.2816, 0.2816", \
+            "0.3626, 0.3626, 0.3626, 0.3626, 0.3626, 0.3626" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04452, 0.04452, 0.04452, 0.04452, 0.04452, 0.04452", \
-            "0.06152, 0.06152, 0.06152, 0.06152, 0.06152, 0.06152", \
-            "0.1068, 0.1068, 0.1068, 0.1068, 0.1068, 0.1068", \
-            "0.2795, 0.2795, 0.2795, 0.2795, 0.2795, 0.2795", \
-            "0.4752, 0.4752, 0.4752, 0.4752, 0.4752, 0.4752" \
+            "0.06208, 0.06208, 0.06208, 0.06208, 0.06208, 0.06208", \
+            "0.1051, 0.1051, 0.1051, 0.1051, 0.1051, 0.1051", \
+            "0.2424, 0.2424, 0.2424, 0.2424, 0.2424, 0.2424", \
+            "0.3819, 0.3819, 0.3819, 0.3819, 0.3819, 0.3819" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.04056, 0.04056, 0.04056, 0.04056, 0.04056, 0.04056", \
-            "0.0415, 0.0415, 0.0415, 0.0415, 0.0415, 0.0415", \
-            "0.03809, 0.03809, 0.03809, 0.03809, 0.03809, 0.03809", \
-            "0.05209, 0.05209, 0.05209, 0.05209, 0.05209, 0.05209", \
-            "0.07742, 0.07742, 0.07742, 0.07742, 0.07742, 0.07742" \
+            "0.04144, 0.04144, 0.04144, 0.04144, 0.04144, 0.04144", \
+            "0.03803, 0.03803, 0.03803, 0.03803, 0.03803, 0.03803", \
+            "0.04875, 0.04875, 0.04875, 0.04875, 0.04875, 0.04875", \
+            "0.06378, 0.06378, 0.06378, 0.06378, 0.06378, 0.06378" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03851, 0.03851, 0.03851, 0.03851, 0.03851, 0.03851", \
-            "0.08861, 0.08861, 0.08861, 0.08861, 0.08861, 0.08861", \
-            "0.2433, 0.2433, 0.2433, 0.2433, 0.2433, 0.2433", \
-            "0.9092, 0.9092, 0.9092, 0.9092, 0.9092, 0.9092", \
-            "1.819, 1.819, 1.819, 1.819, 1.819, 1.819" \
+            "0.08887, 0.08887, 0.08887, 0.08887, 0.08887, 0.08887", \
+            "0.2421, 0.2421, 0.2421, 0.2421, 0.2421, 0.2421", \
+            "0.8776, 0.8776, 0.8776, 0.8776, 0.8776, 0.8776", \
+            "1.725, 1.725, 1.725, 1.725, 1.725, 1.725" \
           );
         }
       }
@@ -229,10 +229,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01258, 0.01357, 0.01376, 0.01397, 0.01394, 0.01384", \
-            "0.0117, 0.01231, 0.01318, 0.01356, 0.01372, 0.01376", \
-            "0.01289, 0.01218, 0.01253, 0.01315, 0.01354, 0.01371", \
-            "0.02649, 0.02047, 0.01436, 0.01326, 0.01329, 0.01348", \
-            "0.04668, 0.03881, 0.02271, 0.01578, 0.01417, 0.01381" \
+            "0.0117, 0.01231, 0.01318, 0.01355, 0.01372, 0.01374", \
+            "0.01213, 0.01208, 0.01252, 0.01315, 0.01354, 0.01371", \
+            "0.01609, 0.01487, 0.01364, 0.01318, 0.01328, 0.01348", \
+            "0.02228, 0.02002, 0.01713, 0.01507, 0.01407, 0.0138" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "-0.002499, -0.001715, -0.001468, -0.001409, -0.001462, -0.00146", \
-            "-0.003508, -0.002751, -0.001864, -0.001513, -0.001397, -0.001357", \
-            "-0.00203, -0.002866, -0.002487, -0.001885, -0.001574, -0.00145", \
-            "0.01142, 0.006574, 0.0002065, -0.001522, -0.001618, -0.00152", \
-            "0.03089, 0.02458, 0.01088, 0.002018, -0.0003839, -0.000963" \
+            "-0.003523, -0.00275, -0.001861, -0.001508, -0.001393, -0.001353", \
+            "-0.003181, -0.003133, -0.002503, -0.001881, -0.00157, -0.001448", \
+            "0.0008492, -0.0003202, -0.001472, -0.001793, -0.001665, -0.001528", \
+            "0.007015, 0.004991, 0.002104, 0.000114, -0.0007889, -0.001079" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02609, 0.02607, 0.02636, 0.02598, 0.02598, 0.02598", \
-            "0.02569, 0.0257, 0.02594, 0.02561, 0.02561, 0.02561", \
-            "0.02583, 0.02583, 0.02588, 0.02588, 0.02587, 0.02587", \
-            "0.02877, 0.02836, 0.02809, 0.02808, 0.02808, 0.02807", \
-            "0.03386, 0.03352, 0.03204, 0.0319, 0.03188, 0.03187" \
+            "0.02569, 0.02567, 0.02603, 0.02572, 0.02572, 0.02572", \
+            "0.02574, 0.02574, 0.02581, 0.02582, 0.02582, 0.02582", \
+            "0.027, 0.02699, 0.02699, 0.02699, 0.02699, 0.02698", \
+            "0.02911, 0.02908, 0.02905, 0.02907, 0.02907, 0.02906" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_4_slow_1p08V_125C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01939, 0.01938, 0.0193, 0.01895, 0.01921, 0.01921", \
-            "0.01899, 0.01899, 0.01905, 0.01886, 0.01885, 0.01885", \
-            "0.01905, 0.01905, 0.01906, 0.01913, 0.01913, 0.01913", \
-            "0.02083, 0.02084, 0.02085, 0.02086, 0.02086, 0.02086", \
-            "0.0242, 0.02423, 0.02425, 0.02427, 0.02428, 0.02428" \
+            "0.01899, 0.01899, 0.01905, 0.01891, 0.01891, 0.01891", \
+            "0.01903, 0.01903, 0.01904, 0.01907, 0.01906, 0.01906", \
+            "0.02025, 0.02026, 0.02026, 0.02026, 0.02026, 0.02026", \
+            "0.02229, 0.02231, 0.0223, 0.02231, 0.02231, 0.02231" \
           );
         }
       }

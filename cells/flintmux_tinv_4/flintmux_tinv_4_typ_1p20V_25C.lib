@@ -84,10 +84,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03726, 0.06938, 0.1785, 0.4648, 1.108, 2.179", \
-            "0.06543, 0.1047, 0.2177, 0.5057, 1.149, 2.221", \
-            "0.1248, 0.1848, 0.3312, 0.6286, 1.273, 2.345", \
-            "0.2748, 0.4089, 0.6499, 1.07, 1.77, 2.848", \
-            "0.3473, 0.6258, 0.9698, 1.515, 2.365, 3.507" \
+            "0.06027, 0.1, 0.2139, 0.5019, 1.145, 2.217", \
+            "0.08968, 0.1541, 0.3053, 0.6078, 1.253, 2.325", \
+            "0.1418, 0.2527, 0.5126, 0.95, 1.672, 2.759", \
+            "0.1787, 0.3256, 0.6696, 1.249, 2.134, 3.312" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -95,10 +95,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02796, 0.06773, 0.2175, 0.6169, 1.515, 3.013", \
-            "0.05454, 0.08899, 0.2307, 0.6285, 1.527, 3.024", \
-            "0.1459, 0.1777, 0.3035, 0.6721, 1.561, 3.057", \
-            "0.5356, 0.5522, 0.6653, 0.9976, 1.782, 3.217", \
-            "1.057, 1.068, 1.153, 1.483, 2.224, 3.544" \
+            "0.04598, 0.08195, 0.2234, 0.6208, 1.519, 3.016", \
+            "0.07958, 0.1285, 0.2646, 0.6343, 1.52, 3.017", \
+            "0.1652, 0.2467, 0.4454, 0.8195, 1.622, 3.05", \
+            "0.2547, 0.3622, 0.6204, 1.073, 1.879, 3.222" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -106,10 +106,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03064, 0.05124, 0.1208, 0.3046, 0.7175, 1.405", \
-            "0.06038, 0.0915, 0.1702, 0.3559, 0.769, 1.457", \
-            "0.1147, 0.1695, 0.2884, 0.501, 0.9217, 1.611", \
-            "0.1885, 0.3609, 0.592, 0.942, 1.471, 2.207", \
-            "0.1385, 0.4867, 0.8781, 1.366, 2.058, 2.913" \
+            "0.05276, 0.08404, 0.1637, 0.3495, 0.7626, 1.45", \
+            "0.07855, 0.132, 0.2515, 0.4675, 0.8888, 1.577", \
+            "0.12, 0.2184, 0.4369, 0.7872, 1.328, 2.071", \
+            "0.1427, 0.2768, 0.576, 1.054, 1.753, 2.626" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -117,10 +117,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01856, 0.04239, 0.1339, 0.3783, 0.928, 1.844", \
-            "0.04772, 0.07024, 0.1552, 0.395, 0.9434, 1.859", \
-            "0.1383, 0.1615, 0.2453, 0.466, 0.9962, 1.906", \
-            "0.5093, 0.5261, 0.6124, 0.8389, 1.323, 2.168", \
-            "1.005, 1.018, 1.093, 1.33, 1.825, 2.631" \
+            "0.03638, 0.06043, 0.1456, 0.3846, 0.9331, 1.849", \
+            "0.06732, 0.1025, 0.1946, 0.4167, 0.942, 1.85", \
+            "0.151, 0.216, 0.3613, 0.6192, 1.116, 1.954", \
+            "0.2385, 0.3292, 0.5269, 0.852, 1.393, 2.215" \
           );
         }
       }
@@ -133,10 +133,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03906, 0.06812, 0.1753, 0.4615, 1.103, 2.172", \
-            "0.07261, 0.1103, 0.2227, 0.5091, 1.151, 2.22", \
-            "0.09609, 0.1675, 0.3282, 0.6311, 1.274, 2.344", \
-            "0.01323, 0.1955, 0.5756, 1.042, 1.758, 2.844", \
-            "-0.5223, 0.02974, 0.6477, 1.402, 2.29, 3.456" \
+            "0.0669, 0.1024, 0.2139, 0.4987, 1.14, 2.21", \
+            "0.09234, 0.1492, 0.2883, 0.5853, 1.228, 2.298", \
+            "0.06229, 0.1925, 0.4529, 0.8599, 1.562, 2.645", \
+            "-0.07421, 0.1363, 0.5373, 1.098, 1.93, 3.081" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -144,10 +144,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0271, 0.06659, 0.2159, 0.6153, 1.514, 3.012", \
-            "0.04099, 0.0793, 0.2208, 0.616, 1.514, 3.012", \
-            "0.08778, 0.1373, 0.2679, 0.6304, 1.517, 3.013", \
-            "0.231, 0.3407, 0.5445, 0.8213, 1.605, 3.044", \
-            "0.3739, 0.523, 0.8985, 1.178, 1.847, 3.186" \
+            "0.03762, 0.07577, 0.2193, 0.6158, 1.514, 3.012", \
+            "0.06675, 0.1099, 0.2474, 0.6251, 1.515, 3.012", \
+            "0.1663, 0.2347, 0.3974, 0.7558, 1.583, 3.034", \
+            "0.2807, 0.3763, 0.5813, 0.9625, 1.763, 3.148" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -155,10 +155,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.07139, 0.09173, 0.1611, 0.3448, 0.7595, 1.447", \
-            "0.1115, 0.1328, 0.2028, 0.3877, 0.8, 1.487", \
-            "0.1786, 0.2044, 0.2774, 0.4621, 0.8746, 1.562", \
-            "0.3124, 0.3552, 0.4469, 0.6359, 1.049, 1.737", \
-            "0.4034, 0.4653, 0.5867, 0.7956, 1.214, 1.903" \
+            "0.1071, 0.1283, 0.1983, 0.3822, 0.7944, 1.481", \
+            "0.161, 0.1853, 0.2571, 0.4412, 0.8536, 1.541", \
+            "0.2568, 0.2914, 0.3719, 0.5572, 0.9701, 1.658", \
+            "0.3214, 0.3664, 0.4594, 0.6489, 1.063, 1.75" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -166,10 +166,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.01908, 0.04209, 0.1318, 0.3759, 0.9255, 1.842", \
-            "0.02086, 0.0435, 0.1323, 0.3761, 0.9255, 1.842", \
-            "0.02825, 0.04951, 0.1348, 0.377, 0.9258, 1.842", \
-            "0.05318, 0.07588, 0.1524, 0.3815, 0.9271, 1.842", \
-            "0.08088, 0.1085, 0.1873, 0.4016, 0.9327, 1.844" \
+            "0.02053, 0.04321, 0.1324, 0.3761, 0.9256, 1.842", \
+            "0.02584, 0.04733, 0.1337, 0.3767, 0.9257, 1.842", \
+            "0.0419, 0.06256, 0.1409, 0.378, 0.9266, 1.842", \
+            "0.05762, 0.07924, 0.1534, 0.3819, 0.9275, 1.843" \
           );
         }
       }
@@ -182,10 +182,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.05042, 0.05042, 0.05042, 0.05042, 0.05042, 0.05042", \
-            "0.07829, 0.07829, 0.07829, 0.07829, 0.07829, 0.07829", \
-            "0.1283, 0.1283, 0.1283, 0.1283, 0.1283, 0.1283", \
-            "0.2403, 0.2403, 0.2403, 0.2403, 0.2403, 0.2403", \
-            "0.3309, 0.3309, 0.3309, 0.3309, 0.3309, 0.3309" \
+            "0.07915, 0.07915, 0.07915, 0.07915, 0.07915, 0.07915", \
+            "0.1214, 0.1214, 0.1214, 0.1214, 0.1214, 0.1214", \
+            "0.2009, 0.2009, 0.2009, 0.2009, 0.2009, 0.2009", \
+            "0.2558, 0.2558, 0.2558, 0.2558, 0.2558, 0.2558" \
           );
         }
         rise_transition (flintmux_delay_5x6) {
@@ -193,10 +193,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02868, 0.02868, 0.02868, 0.02868, 0.02868, 0.02868", \
-            "0.04449, 0.04449, 0.04449, 0.04449, 0.04449, 0.04449", \
-            "0.08906, 0.08906, 0.08906, 0.08906, 0.08906, 0.08906", \
-            "0.2397, 0.2397, 0.2397, 0.2397, 0.2397, 0.2397", \
-            "0.4174, 0.4174, 0.4174, 0.4174, 0.4174, 0.4174" \
+            "0.04506, 0.04506, 0.04506, 0.04506, 0.04506, 0.04506", \
+            "0.08265, 0.08265, 0.08265, 0.08265, 0.08265, 0.08265", \
+            "0.1924, 0.1924, 0.1924, 0.1924, 0.1924, 0.1924", \
+            "0.3054, 0.3054, 0.3054, 0.3054, 0.3054, 0.3054" \
           );
         }
         cell_fall (flintmux_delay_5x6) {
@@ -204,10 +204,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02766, 0.02766, 0.02766, 0.02766, 0.02766, 0.02766", \
-            "0.02705, 0.02705, 0.02705, 0.02705, 0.02705, 0.02705", \
-            "0.03696, 0.03696, 0.03696, 0.03696, 0.03696, 0.03696", \
-            "0.1041, 0.1041, 0.1041, 0.1041, 0.1041, 0.1041", \
-            "0.2693, 0.2693, 0.2693, 0.2693, 0.2693, 0.2693" \
+            "0.0271, 0.0271, 0.0271, 0.0271, 0.0271, 0.0271", \
+            "0.03543, 0.03543, 0.03543, 0.03543, 0.03543, 0.03543", \
+            "0.07537, 0.07537, 0.07537, 0.07537, 0.07537, 0.07537", \
+            "0.1288, 0.1288, 0.1288, 0.1288, 0.1288, 0.1288" \
           );
         }
         fall_transition (flintmux_delay_5x6) {
@@ -215,10 +215,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.02905, 0.02905, 0.02905, 0.02905, 0.02905, 0.02905", \
-            "0.07733, 0.07733, 0.07733, 0.07733, 0.07733, 0.07733", \
-            "0.2405, 0.2405, 0.2405, 0.2405, 0.2405, 0.2405", \
-            "0.938, 0.938, 0.938, 0.938, 0.938, 0.938", \
-            "1.964, 1.964, 1.964, 1.964, 1.964, 1.964" \
+            "0.07748, 0.07748, 0.07748, 0.07748, 0.07748, 0.07748", \
+            "0.2351, 0.2351, 0.2351, 0.2351, 0.2351, 0.2351", \
+            "0.8703, 0.8703, 0.8703, 0.8703, 0.8703, 0.8703", \
+            "1.717, 1.717, 1.717, 1.717, 1.717, 1.717" \
           );
         }
       }
@@ -228,11 +228,11 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
-            "0.01551, 0.01684, 0.01755, 0.0175, 0.01783, 0.01801", \
-            "0.01508, 0.01542, 0.01648, 0.01715, 0.01748, 0.01761", \
-            "0.02097, 0.0172, 0.01618, 0.01664, 0.01718, 0.01748", \
-            "0.05595, 0.0463, 0.02697, 0.01977, 0.01808, 0.01772", \
-            "0.1037, 0.09286, 0.06174, 0.03157, 0.02314, 0.02032" \
+            "0.01551, 0.01684, 0.01755, 0.01743, 0.01783, 0.01801", \
+            "0.01499, 0.01542, 0.01649, 0.01715, 0.01746, 0.01759", \
+            "0.01688, 0.01625, 0.0161, 0.01663, 0.01719, 0.01748", \
+            "0.0274, 0.02477, 0.02135, 0.01896, 0.0179, 0.01767", \
+            "0.04255, 0.03845, 0.03189, 0.02602, 0.02195, 0.01994" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -240,10 +240,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "-0.003983, -0.002776, -0.002218, -0.001974, -0.00204, -0.002023", \
-            "-0.004613, -0.004144, -0.002965, -0.00231, -0.002074, -0.001989", \
-            "0.001627, -0.001861, -0.003313, -0.00279, -0.00235, -0.002148", \
-            "0.0351, 0.02736, 0.01046, 0.0007014, -0.001275, -0.001697", \
-            "0.08073, 0.07194, 0.04677, 0.01643, 0.004252, 0.001062" \
+            "-0.004836, -0.004153, -0.002955, -0.002296, -0.002062, -0.001978", \
+            "-0.003164, -0.003705, -0.003502, -0.002808, -0.002348, -0.002145", \
+            "0.007028, 0.004418, 0.001023, -0.0009431, -0.001652, -0.001823", \
+            "0.02172, 0.01781, 0.01105, 0.005381, 0.001899, 0.0002595" \
           );
         }
       }
@@ -254,10 +254,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.03357, 0.03358, 0.03357, 0.03307, 0.03329, 0.03328", \
-            "0.03324, 0.03323, 0.03344, 0.033, 0.03299, 0.03298", \
-            "0.03438, 0.03426, 0.03422, 0.03434, 0.03434, 0.03434", \
-            "0.04327, 0.04267, 0.04096, 0.04079, 0.04076, 0.04075", \
-            "0.0556, 0.05605, 0.05269, 0.05099, 0.05087, 0.05084" \
+            "0.03321, 0.03324, 0.03376, 0.03306, 0.03305, 0.03304", \
+            "0.03379, 0.03378, 0.03388, 0.03379, 0.03379, 0.03379", \
+            "0.03747, 0.03745, 0.03744, 0.03742, 0.03742, 0.03742", \
+            "0.04302, 0.04299, 0.04293, 0.04292, 0.04293, 0.04293" \
           );
         }
         fall_power (flintmux_power_5x6) {
@@ -265,10 +265,10 @@ library (flintmux_tinv_4_typ_1p20V_25C) {
           index_2 ("0.004, 0.02, 0.08, 0.24, 0.6, 1.2");
           values ( \
             "0.0246, 0.02459, 0.02456, 0.02423, 0.02406, 0.02406", \
-            "0.02425, 0.02425, 0.02429, 0.02421, 0.02422, 0.02422", \
-            "0.02498, 0.02498, 0.02498, 0.02502, 0.02501, 0.02501", \
-            "0.03066, 0.0307, 0.03074, 0.03076, 0.03077, 0.03077", \
-            "0.03999, 0.04001, 0.0401, 0.04016, 0.04019, 0.04019" \
+            "0.02424, 0.02424, 0.02429, 0.02412, 0.02412, 0.02412", \
+            "0.02479, 0.02479, 0.0248, 0.02487, 0.02487, 0.02487", \
+            "0.02838, 0.02838, 0.02838, 0.02839, 0.0284, 0.0284", \
+            "0.03382, 0.03383, 0.03384, 0.03384, 0.03384, 0.03385" \
           );
         }
       }

@@ -24,9 +24,10 @@ Measurement conventions (the kit's: sg13g2_stdcell_*.lib):
   active driver setting for all input pins", sg13g2_stdcell ReleaseNotes): the output stage
   of the kit's sg13g2_buf_1, scaled (device multipliers, see DRIVER_CELL) so that its 20-80 %
   slew into a capacitor of the pin's rise/fall capacitance is the index slew S, its gate a
-  linear ramp of S/0.6 (0-100 %). The pin itself then shows the real waveform, the cell's
-  own Miller charge included. Setup/hold: data and clock pins each through a driver, the
-  offset measured between the pins' 50 % points;
+  linear ramp of S/0.6 (0-100 %); never weaker than the kit's stage itself: a slower slew
+  comes from a capacitor on the driver's net (M_MIN). The pin itself then shows the real
+  waveform, the cell's own Miller charge included. Setup/hold: data and clock pins each
+  through a driver, the offset measured between the pins' 50 % points;
 * table axes: input slew x output load, 5 x 5; loads scale with the drive factor
   (CellSpec attribute ``drive`` if present, else the name suffix ``_<n>``);
 * enable (Z -> value): output held at the opposite rail by 10 MOhm before the edge;
@@ -138,6 +139,16 @@ DRIVERS = ("a", "b")     # a: the switching pin (data pin of setup/hold); b: the
 R_ON = 1e-3              # ohm: a closed switch between a source or driver and a pin
 CAL_TOL = 0.002          # driver calibration: output slew within 0.2 % of the index slew
 CAL_ITER = 20
+# The driver is never weaker than the kit's stage itself (multiplier 1): a slew that the
+# stage makes faster into the bare pin comes from a capacitor on its net, (k - 1) x the pin's
+# capacitance for k = M_MIN / the larger multiplier calibrated into the bare pin (were the
+# pin linear, the same edge: k times the current into k times the charge), and the
+# multipliers are calibrated again into pin + net. In a design a slow edge is a kit driver's
+# heavy net, not a tiny driver on the pin alone; behind such a tiny driver (issue 29: m ~ 0.02
+# at 1.263 ns on a serialiser's CK) the cell's own charge held the pin near its threshold and
+# moved its 50 % point, and the setup tables read 55-150 ps optimistic against a kit
+# inverter and its net.
+M_MIN = 1.0
 
 _POWER = {"vdd", "vpwr", "vcc"}
 _GROUND = {"vss", "vgnd", "gnd"}
@@ -418,7 +429,7 @@ class Characterizer:
         shutil.copyfile(ngd / ".spiceinit", workdir / ".spiceinit")
         self._check_ports()
         self.drivers = DRIVERS if spec.sequential else DRIVERS[:1]
-        self.cal: dict = {}              # (pin, slew ns) -> (m_p, m_n, delay s) of the driver
+        self.cal: dict = {}              # (pin, slew ns) -> (m_p, m_n, delay s, net F) of the driver
         self.cal_seen: dict = {}         # (c_rise, c_fall, slew) -> (m_p, m_n), calibrated
         self._ops: dict = {}             # (state, pulls) -> static currents (static_currents)
         self.deck = workdir / "char.cir"
@@ -462,7 +473,8 @@ class Characterizer:
                  # the drivers' own supply: their charge is not the cell's internal energy
                  f"Vddd vddd 0 {self.vdd:g}"] + (self.hold.lines if self.hold else [])
         for d in self.drivers:
-            lines += [f"Vd{d} g_{d} 0 PULSE(0 0 1n 100p 100p 1n 10n)"] + driver_stage(d, f"g_{d}", f"drv_{d}")
+            lines += [f"Vd{d} g_{d} 0 PULSE(0 0 1n 100p 100p 1n 10n)", f"Cn{d} drv_{d} 0 1e-18"] \
+                + driver_stage(d, f"g_{d}", f"drv_{d}")
         for p in s.inputs:
             pl = p.lower()
             # the ideal source reaches the pin through a switch; so does each driver
@@ -500,19 +512,21 @@ class Characterizer:
         """`pin` from driver `d` (after _routing): its ideal source cut off, the driver joined,
         sized for `slew` (ns) on this pin, its gate the inverted ramp v0 -> v1 (pin levels)."""
         pl = pin.lower()
-        mp, mn, _ = self.cal[(pin, slew)]
+        mp, mn, _, net = self.cal[(pin, slew)]
         vdd = self.vdd
         return [f"alter rs{pl} = {R_NONE:g}", f"alter rd{d}{pl} = {R_ON:g}",
                 f"alter @n.xd{d}p.nsg13_lv_pmos[mult] = {mp:.6g}",
                 f"alter @n.xd{d}n.nsg13_lv_nmos[mult] = {mn:.6g}",
+                f"alter cn{d} = {max(net, 1e-18):.6g}",
                 f"alter @vd{d}[pulse] = [ {vdd - v0:g} {vdd - v1:g} {td:.6g} {ramp:.6g} {ramp:.6g} "
                 f"{pw:.6g} {per:.6g} ]"]
 
     def calibrate(self, caps: dict, slews) -> None:
-        """Driver multipliers (p, n) per input pin and slew: the driver stage alone into a
-        capacitor of the pin's mean rise (fall) capacitance, its gate ramp of the slew, makes a
-        20-80 % rising (falling) output slew within CAL_TOL of the slew. A small ngspice of
-        its own (two copies of the stage: one loaded for the rise, one for the fall)."""
+        """Driver multipliers (p, n) and net capacitor per input pin and slew: the driver stage
+        alone into a capacitor of the pin's mean rise (fall) capacitance (+ its net), its gate
+        ramp of the slew, makes a 20-80 % rising (falling) output slew within CAL_TOL of the
+        slew; a net where the stage would be weaker than M_MIN. A small ngspice of its own
+        (two copies of the stage: one loaded for the rise, one for the fall)."""
         vdd = self.vdd
         ngd = kit_ngspice()
         cal = self.workdir / "cal"
@@ -533,7 +547,13 @@ class Characterizer:
                 cr = sum(r["c_rise"] for r in rows) / len(rows)
                 cf = sum(r["c_fall"] for r in rows) / len(rows)
                 for s in sorted(slews):
-                    self.cal[(pin, s)] = self._cal_one(ng, cr, cf, s, self._cal_guess(cr, cf, s))
+                    mp, mn, dly = self._cal_one(ng, cr, cf, s, self._cal_guess(cr, cf, s))
+                    net = 0.0
+                    if max(mp, mn) < M_MIN:
+                        k = M_MIN / max(mp, mn)
+                        net = (k - 1) * 0.5 * (cr + cf)
+                        mp, mn, dly = self._cal_one(ng, cr + net, cf + net, s, (mp * k, mn * k))
+                    self.cal[(pin, s)] = (mp, mn, dly, net)
         finally:
             ng.close()
 

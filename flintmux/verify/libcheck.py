@@ -14,7 +14,7 @@ entry, with the simulation:
   cell's function;
 * every internal_power table at the same points (the mean over the states, as the library
   states it), and each input pin's passive rise/fall energy;
-* every setup/hold table (both data edges) at CPOINTS, by bracketing: the data edge placed
+* every setup/hold table (both data edges) at CPOINTS (the slowest clock among them), by bracketing: the data edge placed
   at the table value + the tolerance must be captured, at the value - the tolerance lost;
 * every input pin's capacitance, rise_/fall_capacitance and their ranges;
 * the cell and per-state leakage.
@@ -23,7 +23,8 @@ What the Liberty's numbers mean (its conventions, README "Liberty"), re-implemen
 delay 50 % in -> 50 % out, transition 20-80 %; the switching input pin driven by the output
 stage of the kit's sg13g2_buf_1, its device multipliers calibrated HERE so that its 20-80 %
 slew into a capacitor of the pin's mean rise (fall) capacitance, measured HERE, is the index
-slew, its gate a linear ramp of slew/0.6; static inputs on ideal sources; a three-state enable
+slew, its gate a linear ramp of slew/0.6, never smaller than the kit's stage (M_MIN): a slower
+slew comes from a capacitor on the driver's net, as behind a kit cell in a design; static inputs on ideal sources; a three-state enable
 from an output held at the opposite rail by 10 MOhm; a disable: the output held at VDD/2
 through 1 Ohm, delay to the time its current has fallen to 10 % (transition 90 -> 10 %);
 internal energy = (supply charge - charge into the load on a rising output - static current
@@ -80,7 +81,9 @@ ENERGY_LOAD_FRAC = 0.01
 # current is most of the energy). An entry between them is compared with the regenerated
 # library only (tests/test_liberty.py, byte for byte)
 POINTS = ((0, 0), (2, 2), (3, 1), (4, 5))
-CPOINTS = ((0, 0), (1, 1))          # of every 3 x 3 setup/hold table
+# of every 3 x 3 setup/hold table (data slew, clock slew): both fastest, the middle, and the
+# slowest clock (where a weak clock driver once moved the entries 55-150 ps: issue 29)
+CPOINTS = ((0, 0), (1, 1), (0, 2))
 
 # ----------------------------------------------------------- the conventions --
 DRIVER_CELL = "sg13g2_buf_1"        # kit cell whose output stage drives a switching pin
@@ -92,6 +95,13 @@ Z_FRAC = 0.10                       # disable: output current down to 10 %
 SETTLED = 0.02                      # of VDD
 PUSHOUT = 0.10                      # setup/hold: clock-to-output may grow by 10 %
 CAL_TOL = 0.002                     # driver slew within 0.2 % of the index slew
+# The driver is never weaker than the kit cell whose stage it is (multiplier 1): a slew that
+# stage makes faster into the bare pin comes from a net capacitor on the driver's output, as
+# in a design, where a slow edge is a kit driver's heavy net and not a tiny driver on the pin
+# alone (issue 29: behind a driver scaled down to 1.263 ns into the bare CK pin, the
+# serialisers' own charge on CK held the pin near its threshold and moved its 50 % point,
+# and setup entries read 55-150 ps optimistic against a kit inverter and its net)
+M_MIN = 1.0
 T_EDGE = 0.1e-9                     # s: first edge of every transient
 ROUNDS = 5                          # window doublings before an item is declared unsettled
 
@@ -326,7 +336,8 @@ class Bench:
         self.outs = [o for o in spec.outputs]
         self.batch = Batch(self.wd, self._head(kit), spec.name, self.cache)
         self.transients = 0
-        self.cal: dict[tuple[str, float], tuple[float, float, float]] = {}
+        # (pin, slew) -> (m_p, m_n, delay s, net capacitor pF) of the driver
+        self.cal: dict[tuple[str, float], tuple[float, float, float, float]] = {}
 
     # -- the deck ----------------------------------------------------------------
     def _head(self, kit: Path) -> list[str]:
@@ -359,7 +370,8 @@ class Bench:
         for p in self.ins:
             pl = p.lower()
             lines += [f"Vi{pl} si_{pl} 0 PULSE(0 0 1 1n 1n 1n 2)", f"Ri{pl} si_{pl} in_{pl} {R_ON:g}",
-                      f"Vg{pl} g_{pl} 0 PWL(0 {self.vdd:g} 1 {self.vdd:g})", f"Rd{pl} d_{pl} in_{pl} {R_OFF:g}"]
+                      f"Vg{pl} g_{pl} 0 PWL(0 {self.vdd:g} 1 {self.vdd:g})", f"Rd{pl} d_{pl} in_{pl} {R_OFF:g}",
+                      f"Cn{pl} d_{pl} 0 1e-18"]
             for kind, model, params in devs:
                 rail = "vdrv" if kind == "P" else "0"
                 lines.append(f"XD{kind}{pl} d_{pl} g_{pl} {rail} {rail} {model} {params}")
@@ -390,7 +402,7 @@ class Bench:
         """`pin` from its driver, calibrated for `slew` (ns); `edges` (start s, pin level after)
         from the level v0: the driver's gate is the inverse, in ramps of slew/0.6."""
         pl = pin.lower()
-        mp, mn, _ = self.cal[(pin, slew)]
+        mp, mn, _, cnet = self.cal[(pin, slew)]
         ramp = slew * 1e-9 / 0.6
         pts = [(0.0, self.vdd - v0)]
         for t, v in edges:
@@ -399,6 +411,7 @@ class Bench:
         return [f"alter ri{pl} = {R_OFF:g}", f"alter rd{pl} = {R_ON:g}",
                 f"alter @n.xdp{pl}.nsg13_lv_pmos[mult] = {mp:.6g}",
                 f"alter @n.xdn{pl}.nsg13_lv_nmos[mult] = {mn:.6g}",
+                f"alter cn{pl} = {max(cnet * 1e-12, 1e-18):.6g}",
                 f"alter @vg{pl}[pwl] = [ {pwl} ]"]
 
     # -- rounds of jobs ------------------------------------------------------------
@@ -467,8 +480,12 @@ _CAL_SEEN: dict = {}       # (corner, model section) -> {slew: (m_p S / C, m_n S
 
 
 def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> None:
-    """Multipliers for every (pin, slew) of `need` {(pin, slew): (c_rise, c_fall) pF}: each
-    edge's 20-80 % slew within CAL_TOL of the slew; a Newton step on log slew vs log m."""
+    """Driver for every (pin, slew) of `need` {(pin, slew): (c_rise, c_fall) pF}: multipliers
+    that make each edge's 20-80 % slew into a capacitor of the pin's capacitance within
+    CAL_TOL of the slew (a Newton step on log slew vs log m). Where the larger of the two is
+    below M_MIN, the driver is scaled up by k = M_MIN / that multiplier and its net gets a
+    capacitor of (k - 1) x the pin's mean capacitance (the same circuit, k times the current,
+    were the pin linear), and the multipliers are calibrated again into pin + net."""
     if not need:
         return
     v = b.vdd
@@ -488,10 +505,11 @@ def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> N
         # from the nearest slew calibrated before at this corner (this or an earlier file)
         near = min(seen, key=lambda s0: abs(math.log(s0 / slew)), default=None)
         kp, kn = seen[near] if near else (6.0, 4.4)
-        state[(pin, slew)] = dict(m=[kp * cr / slew, kn * cf / slew], hist=[[], []], c=(cr, cf))
+        state[(pin, slew)] = dict(m=[kp * cr / slew, kn * cf / slew], hist=[[], []], c=(cr, cf), net=0.0)
     todo = list(state)
-    for it in range(25):
-        items = [CalItem(b, key, *state[key]["c"], key[1], *state[key]["m"]) for key in todo]
+    for it in range(30):
+        items = [CalItem(b, key, state[key]["c"][0] + state[key]["net"], state[key]["c"][1] + state[key]["net"],
+                         key[1], *state[key]["m"]) for key in todo]
         res = b.solve(items, f"cal{it}_", cb)
         nxt = []
         for key in todo:
@@ -499,8 +517,16 @@ def calibrate(b: Bench, need: dict[tuple[str, float], tuple[float, float]]) -> N
             target = key[1] * 1e-9
             got = (r["sr"], r["sf"])
             if all(abs(g / target - 1) <= CAL_TOL for g in got):
-                b.cal[key] = (st["m"][0], st["m"][1], max(r["dr"], r["df"]))
-                seen[key[1]] = (st["m"][0] * key[1] / st["c"][0], st["m"][1] * key[1] / st["c"][1])
+                if st["net"] == 0.0:
+                    seen[key[1]] = (st["m"][0] * key[1] / st["c"][0], st["m"][1] * key[1] / st["c"][1])
+                    if max(st["m"]) < M_MIN:
+                        k = M_MIN / max(st["m"])
+                        st["net"] = (k - 1) * 0.5 * (st["c"][0] + st["c"][1])
+                        st["m"] = [m * k for m in st["m"]]
+                        st["hist"] = [[], []]
+                        nxt.append(key)
+                        continue
+                b.cal[key] = (st["m"][0], st["m"][1], max(r["dr"], r["df"]), st["net"])
                 continue
             for k in (0, 1):
                 h = st["hist"][k]

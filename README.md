@@ -361,9 +361,9 @@ pin capacitances), then compares what a timer reads: `cell_rise`, `cell_fall`, `
 and every `internal_power` table at four grid points of the table's own axes (`POINTS`: both ends
 of both axes, the middle, and a slow input into a small load), each `timing_sense` against the
 cell's function, every input's `capacitance`, `rise_`/`fall_capacitance` and their ranges, passive
-pin energies, cell and per-state leakage, and each setup/hold table of both data edges at two
-points (`CPOINTS`: the fastest slews and the middle ones) by
-bracketing: the data edge placed at the entry + its tolerance must be captured, at the entry - its
+pin energies, cell and per-state leakage, and each setup/hold table of both data edges at three
+points (`CPOINTS`: the fastest slews, the middle ones, and the fastest data with the slowest
+clock) by bracketing: the data edge placed at the entry + its tolerance must be captured, at the entry - its
 tolerance lost. Tolerance (`libcheck.TOL`): 10 % of the simulated value (the statement of work's
 "within 10 %"), with an absolute floor for values near zero (delays 1 ps, capacitances 0.1 fF,
 leakage 1 pW, energies 1 % of the point's C VDD^2); setup/hold 10 % or 10 ps. `make check`
@@ -374,7 +374,9 @@ capacitance set to the bottom of its range; `tests/fixtures/c-lib-entries/`) is 
 while the file it came from passes, gives the c-gate-edges verdicts (A -> Y cell_rise x1.12 and
 x0.88 fail, x1.08 .. x0.92 pass), and sets one entry of each kind to the simulation +- 1.03 and
 +- 0.97 times its allowed deviation (fail, pass); a setup entry is set 2.5 ps past and inside the
-true limit on both ends of its bracket. What it does not see: an entry off the checked points
+true limit on both ends of its bracket; the five setup entries of shared case c-setup-slow-clock
+(cf1f0ac's, 55-150 ps optimistic at the slowest clock) put back into today's files are rejected
+there and nowhere else. What it does not see: an entry off the checked points
 (e.g. one corrupted table value at slew index 1, load index 2) is compared only with the
 regenerated library, byte for byte; a swap of two tables, or a factor, that moves no checked value
 by more than the tolerance (e.g. cell_rise and cell_fall of a cell whose two edges are within 10 %
@@ -392,21 +394,28 @@ S: the slew STA computes for a driver loaded by that pin, which is where STA rea
 The pin then carries a real driver's waveform, the cell's own Miller charge acting back on
 it; an ideal ramp ignores that. Against a cell behind a real kit inverter (`python -m
 bench.in_context`, `reports/liberty_in_context.md`: the Liberty read at the pin slew that
-inverter produces) our tables read -0.8 .. +14.7 % against simulation, the kit's own
--26.1 .. +2.8 % against its schematics; the x16 cells' worst, 14.7 %, misses its 5 % goal (a row
+inverter produces) our tables read -1.8 .. +11.6 % against simulation, the kit's own
+-26.1 .. +2.8 % against its schematics; the x16 cells' worst, 11.6 %, misses its 5 % goal (a row
 of reports/unmet.toml). Delays are measured from the pin's 50 %; setup/hold offsets between the
 data and clock pins' 50 % points, each pin through its own driver. Static inputs, pin and
-output capacitances and leakage keep ideal sources. What the convention assumes: the net
-is the pin alone (the driver is sized for the slew into this pin's capacitance), so at the
-slow end of the axis the driver is weak and the cell's Miller charge holds its input near
-the threshold: typ delays against the ideal-ramp tables (measured when the convention came in,
-899df56, not re-measured) +2 % (median, 18.6 ps) .. +34 % (2.51 ns), transitions +12 % median
-at 2.51 ns. A slow slew from a driver with a larger
-fanout has less of that; a fixed buf_1 with a slower gate ramp (how the kit's characterizer
-may read "buf_1 active driver") would too, but cannot reach the fast end into an x16 pin.
-The calibrated sizes are in
-`build/char/<cell>/<corner>.json` (`driver`); `tests/test_liberty.py` re-simulates them and
-drives its independent arc checks the same way.
+output capacitances and leakage keep ideal sources. **The driver is never smaller than the
+kit's stage itself** (multiplier 1, `M_MIN` in flintmux/char/core.py): where that stage alone
+would make a faster edge into the bare pin, the slow edge comes from a capacitor on its net,
+(k - 1) x the pin's capacitance for the k that brings the larger multiplier to 1 (then the
+multipliers are calibrated again into pin + net), as behind a kit cell with a heavy net in a
+design. Until issue 29 the driver was scaled down instead (x0.02 at 1.263 ns on a serialiser's
+CK): the cell's own charge then held the pin near its threshold and moved its 50 % point, so
+the serialisers' setup entries at the slowest clock slew were 55-150 ps optimistic against a
+kit inverter and its net (shared case c-setup-slow-clock, `tests/fixtures/c-setup-slow-clock/`;
+now within the case's brackets, e.g. sermux_2 slow D1 rise -0.3078 -> -0.1913 ns against
+"fails at -220, passes at -190 ps"), and delays and transitions at the slow end read long
+(against cf1f0ac, combinational delays moved by a median -1.5 / -7.2 / -19.2 / -25.7 % at slew
+index 1 / 2 / 3 / 4, nothing at index 0; tinv_1 typ A -> Y fall_transition at 2.51 ns, 1 fF:
+0.998 -> 0.254 ns). The independent check (below) drives its pins the same way, with its own
+calibration, and brackets every setup/hold table at the slowest clock slew too.
+The calibrated sizes and nets are in
+`build/char/<cell>/<corner>.json` (`driver`); `tests/test_liberty.py` re-simulates them (each
+index slew within 1 % into pin + net, the stage at x1 wherever a net is added).
 Setup/hold tables (3 x 3 data slew x clock slew) are bracketed to 2 ps, each
 trial one transient with a window sized for its offset and a 20 ps step limit
 (within 7.3 ps of a 5 ps-step run when measured, f57a33b); the search predicts the limit

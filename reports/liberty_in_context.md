@@ -14,42 +14,42 @@ interpolation between table points; the kit's: its characterizer against the ram
 
 | corner | cell | driver | arc | pin slew ps | load fF | simulated ps | ramp ps | Liberty ps | error % | shape % | table % |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | flintmux_tinv_1 | inv_1 | cell_rise | 18.8 | 20 | 183.9 | 182.8 | 186.3 | +1.3 | -0.6 | +1.9 |
-| typ | flintmux_tinv_1 | inv_1 | cell_fall | 23.7 | 20 | 131.4 | 128.1 | 134.2 | +2.1 | -2.5 | +4.8 |
-| typ | flintmux_tinv_1 | inv_4 | cell_rise | 13.4 | 20 | 181.5 | 181.1 | 183.6 | +1.2 | -0.2 | +1.4 |
-| typ | flintmux_tinv_1 | inv_4 | cell_fall | 16.5 | 20 | 126.5 | 125.3 | 129.7 | +2.5 | -0.9 | +3.5 |
-| typ | flintmux_tinv_4 | inv_1 | cell_rise | 33.4 | 80 | 185.4 | 179.8 | 185.9 | +0.3 | -3.0 | +3.4 |
-| typ | flintmux_tinv_4 | inv_1 | cell_fall | 46.2 | 80 | 138.1 | 126.4 | 138.3 | +0.1 | -8.5 | +9.4 |
-| typ | flintmux_tinv_4 | inv_4 | cell_rise | 17.1 | 80 | 175.2 | 174.5 | 177.8 | +1.5 | -0.4 | +1.8 |
-| typ | flintmux_tinv_4 | inv_4 | cell_fall | 21.2 | 80 | 119.0 | 116.8 | 122.5 | +2.9 | -1.9 | +4.9 |
-| typ | flintmux_tinv_16 | inv_1 | cell_rise | 118.5 | 320 | 260.0 | 223.5 | 298.4 | +14.7 | -14.1 | +33.5 |
-| typ | flintmux_tinv_16 | inv_1 | cell_fall | 153.0 | 320 | 251.9 | 204.9 | 288.9 | +14.7 | -18.7 | +41.0 |
+| typ | flintmux_tinv_1 | inv_1 | cell_rise | 18.8 | 20 | 183.9 | 182.8 | 186.2 | +1.2 | -0.6 | +1.9 |
+| typ | flintmux_tinv_1 | inv_1 | cell_fall | 23.7 | 20 | 131.4 | 128.1 | 133.6 | +1.7 | -2.5 | +4.3 |
+| typ | flintmux_tinv_1 | inv_4 | cell_rise | 13.4 | 20 | 181.5 | 181.1 | 183.9 | +1.3 | -0.2 | +1.5 |
+| typ | flintmux_tinv_1 | inv_4 | cell_fall | 16.5 | 20 | 126.5 | 125.3 | 129.9 | +2.7 | -0.9 | +3.7 |
+| typ | flintmux_tinv_4 | inv_1 | cell_rise | 33.4 | 80 | 185.4 | 179.8 | 185.2 | -0.1 | -3.0 | +3.0 |
+| typ | flintmux_tinv_4 | inv_1 | cell_fall | 46.2 | 80 | 138.1 | 126.4 | 136.0 | -1.6 | -8.5 | +7.5 |
+| typ | flintmux_tinv_4 | inv_4 | cell_rise | 17.1 | 80 | 175.2 | 174.5 | 177.8 | +1.5 | -0.4 | +1.9 |
+| typ | flintmux_tinv_4 | inv_4 | cell_fall | 21.2 | 80 | 119.0 | 116.8 | 122.2 | +2.7 | -1.9 | +4.7 |
+| typ | flintmux_tinv_16 | inv_1 | cell_rise | 118.5 | 320 | 260.0 | 223.5 | 290.1 | +11.6 | -14.1 | +29.8 |
+| typ | flintmux_tinv_16 | inv_1 | cell_fall | 153.0 | 320 | 251.9 | 204.9 | 269.9 | +7.1 | -18.7 | +31.7 |
 | typ | flintmux_tinv_16 | inv_4 | cell_rise | 20.4 | 320 | 198.5 | 183.0 | 197.6 | -0.4 | -7.8 | +8.0 |
 | typ | flintmux_tinv_16 | inv_4 | cell_fall | 31.3 | 320 | 172.7 | 149.2 | 174.1 | +0.8 | -13.6 | +16.7 |
-| typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.9 | 20 | 131.5 | 129.3 | 131.9 | +0.3 | -1.7 | +2.0 |
-| typ | flintmux_tbuf_1 | inv_1 | cell_rise | 25.9 | 20 | 173.1 | 169.1 | 173.0 | -0.0 | -2.3 | +2.3 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.7 | 20 | 127.4 | 126.8 | 129.1 | +1.3 | -0.5 | +1.8 |
-| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 17.0 | 20 | 167.0 | 165.4 | 169.1 | +1.2 | -0.9 | +2.2 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 28.1 | 80 | 183.1 | 176.5 | 183.2 | +0.1 | -3.6 | +3.8 |
-| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 39.5 | 80 | 213.0 | 200.2 | 212.9 | -0.1 | -6.0 | +6.3 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 15.9 | 80 | 174.3 | 173.3 | 176.7 | +1.4 | -0.6 | +1.9 |
-| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 19.9 | 80 | 196.6 | 193.8 | 200.4 | +1.9 | -1.4 | +3.4 |
-| typ | flintmux_tbuf_16 | inv_1 | cell_fall | 51.7 | 320 | 222.5 | 209.3 | 220.8 | -0.8 | -5.9 | +5.5 |
-| typ | flintmux_tbuf_16 | inv_1 | cell_rise | 85.3 | 320 | 241.0 | 222.1 | 246.4 | +2.3 | -7.8 | +10.9 |
-| typ | flintmux_tbuf_16 | inv_4 | cell_fall | 19.7 | 320 | 201.6 | 199.4 | 203.7 | +1.0 | -1.1 | +2.2 |
-| typ | flintmux_tbuf_16 | inv_4 | cell_rise | 25.1 | 320 | 205.8 | 199.9 | 208.0 | +1.1 | -2.8 | +4.0 |
+| typ | flintmux_tbuf_1 | inv_1 | cell_fall | 19.9 | 20 | 131.5 | 129.3 | 131.8 | +0.3 | -1.7 | +2.0 |
+| typ | flintmux_tbuf_1 | inv_1 | cell_rise | 25.9 | 20 | 173.1 | 169.1 | 172.5 | -0.3 | -2.3 | +2.0 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_fall | 13.7 | 20 | 127.4 | 126.8 | 129.3 | +1.5 | -0.5 | +2.0 |
+| typ | flintmux_tbuf_1 | inv_4 | cell_rise | 17.0 | 20 | 167.0 | 165.4 | 169.2 | +1.3 | -0.9 | +2.3 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_fall | 28.1 | 80 | 183.1 | 176.5 | 182.0 | -0.6 | -3.6 | +3.1 |
+| typ | flintmux_tbuf_4 | inv_1 | cell_rise | 39.5 | 80 | 213.0 | 200.2 | 209.4 | -1.7 | -6.0 | +4.6 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_fall | 15.9 | 80 | 174.3 | 173.3 | 177.0 | +1.6 | -0.6 | +2.1 |
+| typ | flintmux_tbuf_4 | inv_4 | cell_rise | 19.9 | 80 | 196.6 | 193.8 | 200.2 | +1.8 | -1.4 | +3.3 |
+| typ | flintmux_tbuf_16 | inv_1 | cell_fall | 51.7 | 320 | 222.5 | 209.3 | 219.4 | -1.4 | -5.9 | +4.8 |
+| typ | flintmux_tbuf_16 | inv_1 | cell_rise | 85.3 | 320 | 241.0 | 222.1 | 242.1 | +0.5 | -7.8 | +9.0 |
+| typ | flintmux_tbuf_16 | inv_4 | cell_fall | 19.7 | 320 | 201.6 | 199.4 | 203.6 | +1.0 | -1.1 | +2.1 |
+| typ | flintmux_tbuf_16 | inv_4 | cell_rise | 25.1 | 320 | 205.8 | 199.9 | 207.6 | +0.9 | -2.8 | +3.8 |
 | typ | flintmux_mux2ti_1 | inv_1 | cell_fall | 19.1 | 20 | 174.2 | 173.3 | 174.6 | +0.3 | -0.5 | +0.8 |
-| typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.4 | 20 | 160.1 | 159.5 | 163.9 | +2.3 | -0.4 | +2.8 |
-| typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.4 | 20 | 171.2 | 170.9 | 172.0 | +0.4 | -0.2 | +0.6 |
-| typ | flintmux_mux2ti_1 | inv_4 | cell_rise | 16.5 | 20 | 156.1 | 156.4 | 159.7 | +2.3 | +0.2 | +2.1 |
-| typ | flintmux_mux2tg_1 | inv_1 | cell_fall | 22.8 | 20 | 143.4 | 130.8 | 144.1 | +0.5 | -8.8 | +10.2 |
-| typ | flintmux_mux2tg_1 | inv_1 | cell_rise | 34.7 | 20 | 158.4 | 141.2 | 160.0 | +1.0 | -10.9 | +13.3 |
-| typ | flintmux_mux2tg_1 | inv_4 | cell_fall | 14.2 | 20 | 131.8 | 128.6 | 137.4 | +4.2 | -2.5 | +6.8 |
-| typ | flintmux_mux2tg_1 | inv_4 | cell_rise | 18.4 | 20 | 140.1 | 134.9 | 147.4 | +5.2 | -3.7 | +9.3 |
-| typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.1 | 80 | 287.0 | 286.1 | 287.4 | +0.2 | -0.3 | +0.5 |
-| typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.5 | 80 | 239.3 | 238.5 | 243.2 | +1.6 | -0.3 | +2.0 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.4 | 80 | 284.0 | 283.7 | 284.7 | +0.2 | -0.1 | +0.4 |
-| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.1 | 235.3 | 238.7 | +1.5 | +0.1 | +1.4 |
+| typ | flintmux_mux2ti_1 | inv_1 | cell_rise | 24.4 | 20 | 160.1 | 159.5 | 163.2 | +1.9 | -0.4 | +2.3 |
+| typ | flintmux_mux2ti_1 | inv_4 | cell_fall | 13.4 | 20 | 171.2 | 170.9 | 172.4 | +0.7 | -0.2 | +0.9 |
+| typ | flintmux_mux2ti_1 | inv_4 | cell_rise | 16.5 | 20 | 156.1 | 156.4 | 159.9 | +2.5 | +0.2 | +2.3 |
+| typ | flintmux_mux2tg_1 | inv_1 | cell_fall | 22.8 | 20 | 143.4 | 130.8 | 142.7 | -0.5 | -8.8 | +9.1 |
+| typ | flintmux_mux2tg_1 | inv_1 | cell_rise | 34.7 | 20 | 158.4 | 141.2 | 155.5 | -1.8 | -10.9 | +10.2 |
+| typ | flintmux_mux2tg_1 | inv_4 | cell_fall | 14.2 | 20 | 131.8 | 128.6 | 138.8 | +5.3 | -2.5 | +8.0 |
+| typ | flintmux_mux2tg_1 | inv_4 | cell_rise | 18.4 | 20 | 140.1 | 134.9 | 147.5 | +5.3 | -3.7 | +9.3 |
+| typ | flintmux_mux2ti_4 | inv_1 | cell_fall | 19.1 | 80 | 287.0 | 286.1 | 287.4 | +0.1 | -0.3 | +0.5 |
+| typ | flintmux_mux2ti_4 | inv_1 | cell_rise | 24.5 | 80 | 239.3 | 238.5 | 242.5 | +1.4 | -0.3 | +1.7 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_fall | 13.4 | 80 | 284.0 | 283.7 | 285.1 | +0.4 | -0.1 | +0.5 |
+| typ | flintmux_mux2ti_4 | inv_4 | cell_rise | 16.5 | 80 | 235.1 | 235.3 | 239.0 | +1.6 | +0.1 | +1.5 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_rise | 22.1 | 20 | 85.5 | 83.7 | 72.1 | -15.6 | -2.0 | -13.9 |
 | typ | sg13g2_einvn_2 | inv_1 | cell_fall | 29.4 | 20 | 70.9 | 65.8 | 52.4 | -26.1 | -7.3 | -20.3 |
 | typ | sg13g2_einvn_2 | inv_4 | cell_rise | 14.5 | 20 | 81.7 | 81.5 | 69.8 | -14.5 | -0.3 | -14.3 |
@@ -71,10 +71,10 @@ interpolation between table points; the kit's: its characterizer against the ram
 | typ | sg13g2_mux2_1 | inv_4 | cell_fall | 13.0 | 20 | 161.8 | 161.5 | 158.0 | -2.3 | -0.2 | -2.2 |
 | typ | sg13g2_mux2_1 | inv_4 | cell_rise | 16.1 | 20 | 135.7 | 134.4 | 135.6 | -0.1 | -1.0 | +0.9 |
 
-- ours: error -0.8 % .. +14.7 %
+- ours: error -1.8 % .. +11.6 %
 - kit: error -26.1 % .. +2.8 %
-- x16 cells: worst |error| 14.7 % (goal <= 5 %)
-- x16 cells, split: waveform shape -18.7 .. -1.1 %, table interpolation +2.2 .. +41.0 %
+- x16 cells: worst |error| 11.6 % (goal <= 5 %)
+- x16 cells, split: waveform shape -18.7 .. -1.1 %, table interpolation +2.1 .. +31.7 %
 
 Reading: an ideal ramp with the same 20-80 % slew is faster than the inverter's real
 waveform (slower tails, and the x16 input's own Miller charge bends it: the `shape`
@@ -87,4 +87,4 @@ sg13g2_buf_1, scaled so that its slew into the pin's capacitance is the index sl
 The kit's own x8/x16 cells show the ideal-ramp pattern on this bench with the kit's
 tables; the kit's Liberty comes from a commercial characterizer, ours from flintmux.char.
 
-Bench wall time: 164 s.
+Bench wall time: 127 s.

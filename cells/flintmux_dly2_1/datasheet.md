@@ -38,7 +38,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 312.1 / 431.3 | 88.4 / 106.3 | 532.5 / 665.8 |
+| A -> X | combinational | 311.5 / 431.1 | 88.1 / 105.9 | 532.1 / 665.5 |
 
 ## Power
 
@@ -54,7 +54,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dly2_1 | 10.89 | A -> X | 312.1 / 431.3 | 11.74 |
+| flintmux_dly2_1 | 10.89 | A -> X | 311.5 / 431.1 | 11.74 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

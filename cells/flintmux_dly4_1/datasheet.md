@@ -38,7 +38,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 795.1 / 716.4 | 91.7 / 104.0 | 1267.1 / 1163.0 |
+| A -> X | combinational | 793.6 / 715.6 | 91.7 / 104.0 | 1265.9 / 1162.6 |
 
 ## Power
 
@@ -54,7 +54,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dly4_1 | 19.96 | A -> X | 795.1 / 716.4 | 2.97 |
+| flintmux_dly4_1 | 19.96 | A -> X | 793.6 / 715.6 | 2.97 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

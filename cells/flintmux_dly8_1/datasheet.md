@@ -38,7 +38,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 1047.0 / 1033.4 | 71.2 / 73.2 | 1682.9 / 1661.7 |
+| A -> X | combinational | 1045.0 / 1032.2 | 71.2 / 73.3 | 1681.3 / 1660.9 |
 
 ## Power
 
@@ -54,7 +54,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dly8_1 | 32.66 | A -> X | 1047.0 / 1033.4 | 2.97 |
+| flintmux_dly8_1 | 32.66 | A -> X | 1045.0 / 1032.2 | 2.97 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

@@ -40,7 +40,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> X | combinational | 771.4 / 726.8 | 116.7 / 97.5 | 1475.1 / 1377.9 |
+| A -> X | combinational | 772.2 / 728.1 | 116.7 / 97.5 | 1475.1 / 1378.5 |
 
 ## Power
 
@@ -64,7 +64,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_dlyt_1 | 21.77 | A -> X | 771.4 / 726.8 | 2.99 |
+| flintmux_dlyt_1 | 21.77 | A -> X | 772.2 / 728.1 | 2.99 |
 | sg13g2_dlygate4sd1_1 | 14.52 | A -> X | 155.7 / 172.9 | 1.49 |
 | sg13g2_dlygate4sd2_1 | 14.52 | A -> X | 209.0 / 231.1 | 1.48 |
 | sg13g2_dlygate4sd3_1 | 16.33 | A -> X | 392.7 / 407.7 | 1.50 |

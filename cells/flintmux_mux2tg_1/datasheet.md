@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 143.2 / 141.4 | 53.6 / 43.3 | 208.8 / 206.8 |
-| A1 -> X | combinational | 147.6 / 137.6 | 53.8 / 43.4 | 216.1 / 199.3 |
-| S -> X | combinational | 161.9 / 163.1 | 52.0 / 41.6 | 246.7 / 249.2 |
+| A0 -> X | combinational | 134.5 / 131.4 | 52.7 / 42.3 | 200.2 / 197.4 |
+| A1 -> X | combinational | 138.6 / 127.5 | 52.8 / 42.4 | 207.2 / 190.0 |
+| S -> X | combinational | 161.4 / 163.1 | 51.9 / 41.5 | 246.5 / 249.4 |
 
 ## Power
 
@@ -66,7 +66,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_1 | 18.14 | A0 -> X | 143.2 / 141.4 | 6.10 |
+| flintmux_mux2tg_1 | 18.14 | A0 -> X | 134.5 / 131.4 | 6.10 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -75,6 +75,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2tg_1 | 18.14 | 179.6 | 3258 | 1.19 |
+| flintmux_mux2tg_1 | 18.14 | 155.8 | 2827 | 1.03 |
 | sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |

@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 143.7 / 147.0 | 36.2 / 32.9 | 207.6 / 211.8 |
-| A1 -> X | combinational | 148.5 / 143.3 | 36.5 / 33.1 | 215.5 / 204.3 |
-| S -> X | combinational | 159.6 / 166.4 | 33.4 / 30.6 | 243.2 / 252.3 |
+| A0 -> X | combinational | 133.9 / 135.9 | 34.7 / 31.6 | 197.9 / 201.5 |
+| A1 -> X | combinational | 138.3 / 132.1 | 34.8 / 31.7 | 205.7 / 194.3 |
+| S -> X | combinational | 159.1 / 166.4 | 33.3 / 30.5 | 243.0 / 252.6 |
 
 ## Power
 
@@ -66,7 +66,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_2 | 19.96 | A0 -> X | 143.7 / 147.0 | 6.12 |
+| flintmux_mux2tg_2 | 19.96 | A0 -> X | 133.9 / 135.9 | 6.12 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 20 fF = 10 fF x drive 2; typ, Liberty)
@@ -75,6 +75,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2tg_2 | 19.96 | 199.9 | 3989 | 1.20 |
+| flintmux_mux2tg_2 | 19.96 | 173.0 | 3453 | 1.04 |
 | sg13g2_mux2_1 | 18.14 | 183.5 | 3330 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 175.0 | 3492 | 1.05 |

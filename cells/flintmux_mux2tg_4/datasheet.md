@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 146.1 / 152.8 | 29.5 / 28.2 | 210.4 / 217.9 |
-| A1 -> X | combinational | 150.2 / 147.5 | 29.5 / 28.2 | 217.3 / 208.3 |
-| S -> X | combinational | 160.9 / 169.0 | 25.7 / 25.3 | 244.2 / 255.1 |
+| A0 -> X | combinational | 136.1 / 140.6 | 27.6 / 26.6 | 201.0 / 207.5 |
+| A1 -> X | combinational | 139.8 / 135.4 | 27.6 / 26.6 | 207.6 / 198.0 |
+| S -> X | combinational | 160.2 / 168.9 | 25.6 / 25.2 | 243.8 / 255.2 |
 
 ## Power
 
@@ -66,7 +66,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2tg_4 | 25.40 | A0 -> X | 146.1 / 152.8 | 7.35 |
+| flintmux_mux2tg_4 | 25.40 | A0 -> X | 136.1 / 140.6 | 7.35 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -75,6 +75,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2tg_4 | 25.40 | 217.1 | 5515 | 1.31 |
+| flintmux_mux2tg_4 | 25.40 | 187.5 | 4762 | 1.13 |
 | sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
 | sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |

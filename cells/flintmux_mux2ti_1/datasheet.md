@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 146.7 / 160.7 | 58.9 / 53.7 | 222.5 / 241.8 |
-| A1 -> X | combinational | 145.4 / 163.7 | 58.7 / 53.9 | 219.9 / 247.0 |
-| S -> X | combinational | 169.2 / 184.6 | 59.9 / 54.4 | 257.3 / 282.3 |
+| A0 -> X | combinational | 143.1 / 158.0 | 58.8 / 53.5 | 219.4 / 239.5 |
+| A1 -> X | combinational | 141.3 / 160.9 | 58.5 / 53.6 | 216.5 / 244.5 |
+| S -> X | combinational | 166.9 / 182.7 | 59.1 / 53.7 | 255.8 / 281.0 |
 
 ## Power
 
@@ -66,7 +66,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 14.52 | A0 -> X | 146.7 / 160.7 | 3.04 |
+| flintmux_mux2ti_1 | 14.52 | A0 -> X | 143.1 / 158.0 | 3.04 |
 | sg13g2_mux2_1 | 18.14 | A0 -> X | 119.8 / 140.0 | 2.78 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -75,6 +75,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_1 | 14.52 | 177.6 | 2579 | 0.94 |
+| flintmux_mux2ti_1 | 14.52 | 169.6 | 2462 | 0.90 |
 | sg13g2_mux2_1 | 18.14 | 151.0 | 2740 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 156.7 | 3128 | 1.14 |

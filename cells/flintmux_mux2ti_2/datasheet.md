@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 154.8 / 179.4 | 46.1 / 49.6 | 235.6 / 268.5 |
-| A1 -> X | combinational | 153.3 / 182.4 | 45.9 / 49.7 | 233.0 / 273.6 |
-| S -> X | combinational | 175.6 / 201.9 | 47.0 / 50.0 | 268.3 / 306.8 |
+| A0 -> X | combinational | 151.2 / 176.7 | 45.9 / 49.4 | 232.5 / 266.2 |
+| A1 -> X | combinational | 149.4 / 179.7 | 45.5 / 49.5 | 229.6 / 271.2 |
+| S -> X | combinational | 173.3 / 200.0 | 46.3 / 49.5 | 266.7 / 305.5 |
 
 ## Power
 
@@ -66,7 +66,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_2 | 16.33 | A0 -> X | 154.8 / 179.4 | 3.04 |
+| flintmux_mux2ti_2 | 16.33 | A0 -> X | 151.2 / 176.7 | 3.04 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 20 fF = 10 fF x drive 2; typ, Liberty)
@@ -75,6 +75,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_2 | 16.33 | 208.1 | 3398 | 1.02 |
+| flintmux_mux2ti_2 | 16.33 | 200.1 | 3268 | 0.98 |
 | sg13g2_mux2_1 | 18.14 | 183.5 | 3330 | 1.00 |
 | sg13g2_mux2_2 | 19.96 | 175.0 | 3492 | 1.05 |

@@ -46,9 +46,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A0 -> X | combinational | 186.6 / 228.0 | 51.4 / 62.3 | 287.0 / 342.5 |
-| A1 -> X | combinational | 185.1 / 231.1 | 51.1 / 62.4 | 284.5 / 347.5 |
-| S -> X | combinational | 200.3 / 249.4 | 51.9 / 62.6 | 314.5 / 378.1 |
+| A0 -> X | combinational | 183.1 / 225.5 | 51.2 / 62.1 | 284.0 / 340.1 |
+| A1 -> X | combinational | 181.4 / 228.5 | 50.8 / 62.2 | 281.3 / 345.2 |
+| S -> X | combinational | 197.9 / 247.5 | 51.5 / 62.4 | 313.0 / 376.9 |
 
 ## Power
 
@@ -66,7 +66,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 19.96 | A0 -> X | 186.6 / 228.0 | 3.04 |
+| flintmux_mux2ti_4 | 19.96 | A0 -> X | 183.1 / 225.5 | 3.04 |
 | sg13g2_mux2_2 | 19.96 | A0 -> X | 120.5 / 148.1 | 2.77 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -75,6 +75,6 @@ Delay = mean of A0 -> X rise and fall, each table read at the load plus the driv
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_mux2ti_4 | 19.96 | 267.5 | 5339 | 1.27 |
+| flintmux_mux2ti_4 | 19.96 | 259.8 | 5186 | 1.23 |
 | sg13g2_mux2_1 | 18.14 | 237.8 | 4315 | 1.02 |
 | sg13g2_mux2_2 | 19.96 | 211.4 | 4219 | 1.00 |

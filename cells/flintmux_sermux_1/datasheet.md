@@ -45,10 +45,10 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 124.2 / 80.4 | 201.2 / 135.1 |
-| D0 vs CK | hold_rising | -62.6 / -12.6 | -92.8 / -14.6 |
-| D1 vs CK | setup_falling | 88.0 / 93.9 | 142.2 / 154.8 |
-| D1 vs CK | hold_falling | -15.7 / -52.7 | -17.3 / -79.4 |
+| D0 vs CK | setup_rising | 122.9 / 80.3 | 199.8 / 134.8 |
+| D0 vs CK | hold_rising | -61.3 / -12.7 | -91.3 / -14.5 |
+| D1 vs CK | setup_falling | 87.0 / 93.0 | 140.9 / 153.6 |
+| D1 vs CK | hold_falling | -14.8 / -51.8 | -16.1 / -78.5 |
 
 ## Power
 

@@ -45,10 +45,10 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | constraint | type | typ rise / fall ps | slow rise / fall ps |
 |---|---|---|---|
-| D0 vs CK | setup_rising | 127.6 / 79.3 | 205.0 / 131.9 |
-| D0 vs CK | hold_rising | -62.5 / -9.2 | -92.1 / -9.5 |
-| D1 vs CK | setup_falling | 89.1 / 95.9 | 144.3 / 158.2 |
-| D1 vs CK | hold_falling | -13.3 / -51.5 | -14.4 / -78.1 |
+| D0 vs CK | setup_rising | 126.5 / 80.0 | 203.7 / 131.8 |
+| D0 vs CK | hold_rising | -61.2 / -9.3 | -90.6 / -9.6 |
+| D1 vs CK | setup_falling | 88.1 / 94.8 | 143.1 / 157.1 |
+| D1 vs CK | hold_falling | -12.5 / -50.5 | -13.3 / -77.3 |
 
 ## Power
 

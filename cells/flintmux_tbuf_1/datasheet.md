@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 128.2 / 109.6 | 94.9 / 60.4 | 191.5 / 164.1 |
-| TE_B -> Y | three_state_enable | 105.0 / 104.0 | 99.2 / 60.0 | 150.3 / 156.7 |
-| TE_B -> Y | three_state_disable | 52.2 / 24.3 | 29.6 / 43.0 | 74.9 / 36.2 |
+| A -> Y | combinational | 125.7 / 108.0 | 94.7 / 60.0 | 189.8 / 163.1 |
+| TE_B -> Y | three_state_enable | 101.0 / 101.9 | 97.6 / 59.9 | 147.8 / 155.3 |
+| TE_B -> Y | three_state_disable | 51.9 / 24.5 | 29.3 / 44.6 | 74.9 / 36.4 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | A -> Y | 128.2 / 109.6 | 4.59 |
+| flintmux_tbuf_1 | 16.33 | A -> Y | 125.7 / 108.0 | 4.59 |
 | sg13g2_ebufn_2 | 18.14 | A -> Z | 91.7 / 84.4 | 2.62 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_1 | 16.33 | 140.7 | 2297 | 1.00 |
+| flintmux_tbuf_1 | 16.33 | 135.3 | 2209 | 0.96 |
 | sg13g2_ebufn_2 | 18.14 | 126.3 | 2291 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 135.2 | 3679 | 1.61 |
 | sg13g2_ebufn_8 | 45.36 | 126.6 | 5741 | 2.51 |

@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 109.2 / 120.2 | 27.5 / 30.3 | 160.9 / 177.0 |
-| TE_B -> Y | three_state_enable | 137.0 / 125.7 | 25.9 / 30.9 | 207.4 / 186.2 |
-| TE_B -> Y | three_state_disable | 56.0 / 91.3 | 35.2 / 35.3 | 74.3 / 129.5 |
+| A -> Y | combinational | 107.6 / 119.2 | 26.9 / 29.9 | 160.9 / 177.0 |
+| TE_B -> Y | three_state_enable | 136.8 / 124.9 | 25.9 / 30.8 | 207.4 / 186.2 |
+| TE_B -> Y | three_state_disable | 55.3 / 91.1 | 34.5 / 35.3 | 74.3 / 129.5 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 38.10 | A -> Y | 109.2 / 120.2 | 17.09 |
+| flintmux_tbuf_16 | 38.10 | A -> Y | 107.6 / 119.2 | 17.09 |
 | sg13g2_ebufn_8 | 45.36 | A -> Z | 82.8 / 87.7 | 5.77 |
 
 ## At the natural load (100 ps slew, 160 fF = 10 fF x drive 16; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_16 | 38.10 | 200.1 | 7624 | 0.84 |
+| flintmux_tbuf_16 | 38.10 | 195.5 | 7450 | 0.82 |
 | sg13g2_ebufn_2 | 18.14 | 503.6 | 9137 | 1.01 |
 | sg13g2_ebufn_4 | 27.22 | 333.4 | 9073 | 1.00 |
 | sg13g2_ebufn_8 | 45.36 | 230.5 | 10455 | 1.15 |

@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 120.2 / 115.6 | 38.0 / 32.4 | 179.2 / 171.2 |
-| TE_B -> Y | three_state_enable | 134.7 / 119.6 | 36.7 / 32.7 | 207.9 / 176.3 |
-| TE_B -> Y | three_state_disable | 60.4 / 77.2 | 38.0 / 26.5 | 80.3 / 109.5 |
+| A -> Y | combinational | 115.7 / 112.4 | 36.8 / 31.5 | 176.0 / 169.0 |
+| TE_B -> Y | three_state_enable | 133.5 / 116.8 | 36.7 / 32.5 | 207.6 / 175.4 |
+| TE_B -> Y | three_state_disable | 57.7 / 76.1 | 35.5 / 26.2 | 79.4 / 109.2 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 21.77 | A -> Y | 120.2 / 115.6 | 8.23 |
+| flintmux_tbuf_4 | 21.77 | A -> Y | 115.7 / 112.4 | 8.23 |
 | sg13g2_ebufn_4 | 27.22 | A -> Z | 91.8 / 95.2 | 2.96 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tbuf_4 | 21.77 | 187.0 | 4071 | 1.09 |
+| flintmux_tbuf_4 | 21.77 | 175.7 | 3825 | 1.02 |
 | sg13g2_ebufn_2 | 18.14 | 206.1 | 3739 | 1.00 |
 | sg13g2_ebufn_4 | 27.22 | 176.5 | 4805 | 1.29 |
 | sg13g2_ebufn_8 | 45.36 | 147.4 | 6684 | 1.79 |

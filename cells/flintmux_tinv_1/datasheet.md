@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 128.5 / 100.2 | 130.9 / 90.2 | 189.8 / 148.5 |
-| TE_B -> Y | three_state_enable | 124.4 / 117.1 | 126.3 / 78.5 | 180.6 / 179.0 |
-| TE_B -> Y | three_state_disable | 51.1 / 23.0 | 28.8 / 42.2 | 73.7 / 33.6 |
+| A -> Y | combinational | 126.0 / 96.4 | 126.8 / 84.8 | 187.9 / 145.4 |
+| TE_B -> Y | three_state_enable | 119.8 / 114.7 | 124.8 / 78.3 | 177.2 / 177.4 |
+| TE_B -> Y | three_state_disable | 51.2 / 23.1 | 28.9 / 43.9 | 73.7 / 33.8 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 9.07 | A -> Y | 128.5 / 100.2 | 3.06 |
+| flintmux_tinv_1 | 9.07 | A -> Y | 126.0 / 96.4 | 3.06 |
 | sg13g2_einvn_2 | 16.33 | A -> Z | 48.7 / 35.0 | 4.08 |
 
 ## At the natural load (100 ps slew, 10 fF = 10 fF x drive 1; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_1 | 9.07 | 139.6 | 1266 | 1.08 |
+| flintmux_tinv_1 | 9.07 | 131.4 | 1192 | 1.02 |
 | sg13g2_einvn_2 | 16.33 | 71.5 | 1168 | 1.00 |
 | sg13g2_einvn_4 | 23.59 | 54.8 | 1293 | 1.11 |
 | sg13g2_einvn_8 | 39.92 | 46.5 | 1854 | 1.59 |

@@ -42,8 +42,8 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
 | A -> Y | combinational | 75.2 / 69.2 | 33.7 / 32.9 | 102.0 / 94.4 |
-| TE_B -> Y | three_state_enable | 88.0 / 70.5 | 18.0 / 19.4 | 127.9 / 98.1 |
-| TE_B -> Y | three_state_disable | 63.3 / 96.8 | 38.0 / 39.1 | 83.7 / 137.6 |
+| TE_B -> Y | three_state_enable | 87.9 / 69.4 | 18.1 / 19.1 | 127.9 / 98.1 |
+| TE_B -> Y | three_state_disable | 62.0 / 96.5 | 36.7 / 39.0 | 83.7 / 137.6 |
 
 ## Power
 
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_16 | 30.84 | 191.4 | 5903 | 0.94 |
+| flintmux_tinv_16 | 30.84 | 190.4 | 5874 | 0.93 |
 | sg13g2_einvn_2 | 16.33 | 466.3 | 7614 | 1.21 |
 | sg13g2_einvn_4 | 23.59 | 267.5 | 6310 | 1.00 |
 | sg13g2_einvn_8 | 39.92 | 163.5 | 6526 | 1.03 |

@@ -41,9 +41,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 
 | arc | type | typ rise / fall ps | typ trans r / f ps | slow rise / fall ps |
 |---|---|---|---|---|
-| A -> Y | combinational | 61.7 / 51.9 | 52.8 / 39.0 | 87.0 / 71.6 |
-| TE_B -> Y | three_state_enable | 64.8 / 95.3 | 47.3 / 28.4 | 88.6 / 138.4 |
-| TE_B -> Y | three_state_disable | 61.6 / 27.4 | 35.0 / 48.5 | 88.7 / 40.9 |
+| A -> Y | combinational | 59.7 / 48.9 | 49.6 / 34.7 | 85.9 / 69.8 |
+| TE_B -> Y | three_state_enable | 62.1 / 93.5 | 45.9 / 28.2 | 87.3 / 137.5 |
+| TE_B -> Y | three_state_disable | 62.0 / 27.4 | 35.3 / 48.5 | 89.1 / 40.9 |
 
 ## Power
 
@@ -55,7 +55,7 @@ Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layo
 
 | cell | area um2 | arc | rise / fall ps | input cap fF |
 |---|---|---|---|---|
-| flintmux_tinv_4 | 19.96 | A -> Y | 61.7 / 51.9 | 9.49 |
+| flintmux_tinv_4 | 19.96 | A -> Y | 59.7 / 48.9 | 9.49 |
 | sg13g2_einvn_4 | 23.59 | A -> Z | 32.2 / 22.6 | 7.96 |
 
 ## At the natural load (100 ps slew, 40 fF = 10 fF x drive 4; typ, Liberty)
@@ -64,7 +64,7 @@ Delay = mean of A -> Y rise and fall, each table read at the load plus the drivi
 
 | cell | area um2 | delay ps | area x delay | ratio |
 |---|---|---|---|---|
-| flintmux_tinv_4 | 19.96 | 131.4 | 2622 | 1.10 |
+| flintmux_tinv_4 | 19.96 | 125.2 | 2499 | 1.05 |
 | sg13g2_einvn_2 | 16.33 | 163.4 | 2668 | 1.12 |
 | sg13g2_einvn_4 | 23.59 | 101.2 | 2388 | 1.00 |
 | sg13g2_einvn_8 | 39.92 | 69.9 | 2789 | 1.17 |
