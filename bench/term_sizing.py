@@ -133,7 +133,7 @@ def evaluate(s: Sizing, work: Path) -> dict:
     work.mkdir(parents=True, exist_ok=True)
     net = work / "term_schematic.spice"
     net.write_text(s.netlist())
-    res = {c: T.measure(net, T.PINS, c, work, tag="sz") for c in T.CONDITIONS}
+    res = {c: termcal.measure(net, T.PINS, c, work, tag="sz") for c in T.CONDITIONS}
     return termcal.summarise(res)
 
 
@@ -172,7 +172,10 @@ def main(argv=None) -> int:
              f"{CHOSEN.wire_u:g} ohm, base {CHOSEN.wire_b:g} ohm at typ) measured on the first drawn layout's RC "
              "extraction and taken off its rppd, so the schematic reads what the extracted layout reads "
              "(the datasheet's table is the extracted one). Calibrated error: the worse comparator offset "
-             "(+-2 mV) at every condition; the successive approximation trips at R = R_EXT and so lands up to "
+             f"(+-2 mV) at every condition, the line with both halves on at the codes picked; the successive "
+             f"approximation trips at R = {1 + termcal.TRIP:g} x R_EXT (R_EXT less the pad wiring both halves "
+             f"share on the extracted layout, {termcal.R_SHARED:g} ohm: flintmux.verify.termcal; this schematic has no "
+             "shared wiring, so its calibrated line reads about 0.2 ohm below the layout's) and so lands up to "
              "one step below it, and the line's small-signal resistance (the table) reads about 1 % above "
              "the replica's DC (chord) resistance V/I (the switches are not linear resistors).", ""]
     ext = ROOT / "reports" / "term.toml"

@@ -1,7 +1,9 @@
 """Termination slice (issue 19): its sizing source, its rppd as the kit recognises them, the
 resistance table of its datasheet against a fresh measurement on the RC-extracted layout
 (within flintmux.verify.termreport.TOLERANCE, strictly falling with the code), the calibration
-landing within +-5 % at every condition; each check shown to fail on a damage.
+landing within +-5 % at every condition, every calibrated figure of the report against the line
+measured with both halves on at its codes (issue 33, case tests/fixtures/c-term-calibrated);
+each check shown to fail on a damage.
 
 (kit DRC in a tap column, kit LVS, LEF, datasheet regeneration and XOR: tests/test_slices.py,
 which covers every slice; beside the kit pad: tests/test_padstack.py.)
@@ -184,10 +186,59 @@ def check_conditions() -> list[T.Condition]:
     return [by_name[n] for n in sorted(names)]
 
 
+CAN_FAIL_OFFSET = 0.06       # V: a comparator this far off lands outside the band somewhere
+CASE = Path(__file__).parent / "fixtures" / "c-term-calibrated" / "README.md"
+
+
+def case_rows() -> list[dict]:
+    """The table of shared case c-term-calibrated (issue 33): condition, codes, the report's
+    figure then, the line measured with both halves on, the parallel of the halves alone."""
+    rows = []
+    for ln in CASE.read_text().splitlines():
+        f = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(f) == 5 and f[0].startswith("res_"):
+            res, mos, temp = (x.strip() for x in f[0].split(",")[:3])
+            pd, pu = (int(x) for x in f[1].split(","))
+            num = [float(re.search(r"([\d.]+) ohm", x).group(1)) for x in f[2:]]
+            rows.append(dict(cond=T.Condition(res, mos, float(temp.split()[0])), pd=pd, pu=pu, report=num[0],
+                             both_on=num[1], parallel=num[2], calibrated=not f[2].startswith("`both`")))
+    return rows
+
+
+def planned_pairs() -> dict[T.Condition, set[tuple[int, int]]]:
+    """Per condition, the code pairs at which the line is measured with both halves on: the
+    committed report's calibrated codes, the case's, and (from the committed replica voltages)
+    the picks of a comparator CAN_FAIL_OFFSET off; one run per condition holds them all."""
+    m = termreport.committed()
+    by_name = {c.name: c for c in T.CONDITIONS}
+    out: dict[T.Condition, set] = {c: set() for c in T.CONDITIONS}
+    for name, _, pd, pu, _ in m["calibrated"]:
+        out[by_name[name]].add((pd, pu))
+    for r in case_rows():
+        out[r["cond"]].add((r["pd"], r["pu"]))
+    for c in check_conditions():
+        out[c] |= set(termcal.calibrate(m["conditions"][c.name], c.vdd, CAN_FAIL_OFFSET))
+    return out
+
+
 @pytest.fixture(scope="module")
 def fresh():
     net, ports = termreport.extracted(OUT)
-    return termreport.measure_all(net, ports, OUT, check_conditions())
+    return termreport.measure_all(net, ports, OUT, check_conditions(), pairs=planned_pairs(),
+                                  offsets=(termcal.OFFSET, CAN_FAIL_OFFSET))
+
+
+@pytest.fixture(scope="module")
+def lines(fresh) -> dict[str, dict[tuple[int, int], float]]:
+    """{condition name: {(PD code, PU code): ohm}}, the line with both halves on at every pair
+    of planned_pairs: batched into the `fresh` runs for their conditions, one short run (those
+    pairs only) for each other condition."""
+    net, ports = termreport.extracted(OUT)
+    out = {c.name: dict(m["line"]) for c, m in fresh.items()}
+    for c, pairs in planned_pairs().items():
+        if c not in fresh and pairs:
+            out[c.name] = T.measure(net, ports, c, OUT / "sim", tag="cal", codes=(), pairs=pairs)["line"]
+    return out
 
 
 def fresh_table(fresh: dict) -> dict[str, list[float]]:
@@ -223,10 +274,12 @@ def test_monotonic_check_can_fail(fresh):
 SIDES = {"above": 1, "below": -1}
 
 
-def _edge_problems(fresh: dict[str, list[float]], key: str, sign: int, step, fmt: str, judge) -> list[str]:
+def _edge_problems(fresh: dict[str, list[float]], key: str, sign: int, step, fmt: str, judge,
+                   name=lambda key, code: f"{key} code {code}") -> list[str]:
     """Each code of row `key` moved, as a file prints it (`fmt`, printing step `step(x)`), just
-    past termreport.TOLERANCE of the fresh value (must be named, alone) and just inside it (must
-    pass); every other value the fresh one as printed. What went otherwise, one line each."""
+    past termreport.TOLERANCE of the fresh value (must be named `name(key, code)`, alone) and
+    just inside it (must pass); every other value the fresh one as printed. What went otherwise,
+    one line each."""
     base = {k: [float(format(x, fmt)) for x in v] for k, v in fresh.items()}
     wrong = []
     for code, a in enumerate(fresh[key]):
@@ -241,7 +294,7 @@ def _edge_problems(fresh: dict[str, list[float]], key: str, sign: int, step, fmt
             b = {k: list(v) for k, v in base.items()}
             b[key][code] = written
             found = judge(b)
-            if [x.split(":")[0] for x in found] != ([f"{key} code {code}"] if must_fail else []):
+            if [x.split(":")[0] for x in found] != ([name(key, code)] if must_fail else []):
                 wrong.append(f"{key} code {code} {a:.6g} -> {written}: {found or 'passed'}; must "
                              f"{'be named alone' if must_fail else 'pass'}")
     return wrong
@@ -304,7 +357,83 @@ def test_calibration_fresh_within_band(fresh):
 
 def test_calibration_check_can_fail(fresh):
     """A comparator 60 mV off lands outside the band somewhere."""
-    assert any(abs(r / T.R_NOM - 1) > BAND for _, r in calibrated(fresh, offset=0.06))
+    assert any(abs(r / T.R_NOM - 1) > BAND for _, r in calibrated(fresh, offset=CAN_FAIL_OFFSET))
+
+
+def test_calibrated_figures_are_the_line_both_halves_on(lines):
+    """Issue 33: every calibrated figure of reports/term.toml (each condition and offset, and the
+    range the datasheet and README quote) is the line measured with both halves on at its codes,
+    within termreport.TOLERANCE, as the code table is; not the parallel of the halves alone."""
+    bad = termreport.calibration_problems(lines, termreport.committed())
+    assert not bad, f"reports/term.toml calibrated figures vs both halves on: {bad[:5]}; run {termreport.COMMAND}"
+
+
+def test_case_c_term_calibrated(lines):
+    """Shared case c-term-calibrated: our line with both halves on at its codes reads what the
+    case measured; the check names each figure the report gave then (the parallel of the halves
+    alone, ~0.2 ohm low) and passes the code table's figure it quotes for reference."""
+    rows = case_rows()
+    assert len(rows) == 3 and sum(r["calibrated"] for r in rows) == 2, rows
+    off = [(r["cond"].name, r["pd"], r["pu"], lines[r["cond"].name][r["pd"], r["pu"]], r["both_on"]) for r in rows
+           if abs(lines[r["cond"].name][r["pd"], r["pu"]] - r["both_on"]) > termreport.TOLERANCE * r["both_on"]]
+    assert not off, off
+    for col in ("report", "parallel"):
+        report = dict(calibrated=[[r["cond"].name, "+", r["pd"], r["pu"], r[col]] for r in rows])
+        named = [b.split(":")[0] for b in termreport.calibration_problems(lines, report)]
+        want = [f"calibrated {r['cond'].name} +" for r in rows if col == "parallel" or r["calibrated"]]
+        assert named == want, (col, named)
+
+
+def _calibrated_measured(lines) -> tuple[list, dict[str, list[float]]]:
+    """(the report's calibrated rows, {"calibrated": the line measured at each row's codes,
+    "cal": their minimum and maximum})."""
+    rows = termreport.committed()["calibrated"]
+    meas = [lines[n][pd, pu] for n, _, pd, pu, _ in rows]
+    return rows, {"calibrated": meas, "cal": [min(meas), max(meas)]}
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("key", ["calibrated", "cal"])
+def test_calibrated_check_bites_just_past_its_tolerance(lines, key, side):
+    """Issue 26 for issue 33's check: every calibrated figure (and each end of the range), as the
+    report prints it (6 significant digits), one printed step past termreport.TOLERANCE of the
+    line measured with both halves on is named, alone; one step inside passes."""
+    rows, meas = _calibrated_measured(lines)
+
+    def judge(b):
+        report = dict(calibrated=[[n, o, pd, pu, r] for (n, o, pd, pu, _), r in zip(rows, b["calibrated"])],
+                      cal=b["cal"])
+        return termreport.calibration_problems(lines, report)
+
+    def name(key_, i):
+        return f"calibrated {rows[i][0]} {rows[i][1]}" if key_ == "calibrated" else f"cal {('min', 'max')[i]}"
+
+    wrong = _edge_problems(meas, key, SIDES[side], lambda x: sig_step(x, 6), ".6g", judge, name)
+    assert not wrong, "\n".join(wrong[:10])
+
+
+def shared_wiring(report: dict) -> list[float]:
+    """2 x (line with both halves on - parallel of the halves alone) at every condition and code
+    of a report: the pad wiring the halves share, ohm (termcal's module docstring)."""
+    return [2 * (b - 1 / (1 / d + 1 / u)) for m in report["conditions"].values()
+            for b, d, u in zip(m["both"], m["pd"], m["pu"])]
+
+
+def test_trip_allowance_is_the_layouts_shared_wiring():
+    """termcal.R_SHARED, by which the comparator's trip sits below the external resistor, lies
+    within the shared pad wiring of the committed extracted sweep (a layout change that moves
+    that wiring asks for a new trip point)."""
+    rs = shared_wiring(termreport.committed())
+    assert min(rs) <= termcal.R_SHARED <= max(rs), (termcal.R_SHARED, min(rs), max(rs))
+
+
+def test_trip_allowance_check_can_fail():
+    """The same report with the line 1 ohm higher at every code (1 ohm more shared wiring)."""
+    m = termreport.committed()
+    for c in m["conditions"].values():
+        c["both"] = [b + 1.0 for b in c["both"]]
+    rs = shared_wiring(m)
+    assert not min(rs) <= termcal.R_SHARED <= max(rs)
 
 
 def test_committed_report_is_current_for_typ(fresh):

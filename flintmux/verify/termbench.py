@@ -13,11 +13,15 @@ Figures (small signal, AC 1 V at the pad through an ideal source biased at VDD/2
 * ``pd[k]``   pull-down half alone (PD_EN on, PD code k, pull-up off), ohm
 * ``pu[k]``   pull-up half alone (PU_EN_B on, PU code k, pull-down off), ohm
 * ``both[k]`` both halves on at code k: the resistance the line sees, ohm
+* ``line[(pd, pu)]``  both halves on at PD code pd and PU code pu (the code pairs asked for:
+  a calibration picks each half's code on its own), ohm; the halves share the pad's wiring, so
+  this is not the parallel of ``pd[pd]`` and ``pu[pu]`` (that reads ~0.2 ohm low)
 * ``z4g[k]``  |Z| of ``both`` at ``F_HIGH`` (4 GHz): the parasitic capacitance at the pad
 * ``rep_pd[k]``, ``rep_pu[k]``  the calibration replica's node voltage (DC): the half alone
   against ``R_EXT`` to the opposite rail (flintmux.verify.termcal reads these)
 
-One ngspice process per condition; the codes are swept inside it (alter on the control sources).
+One ngspice process per condition; the codes and pairs are swept inside it (alter on the control
+sources).
 """
 from __future__ import annotations
 
@@ -83,8 +87,9 @@ def _levels(vdd: float, pd: int | None, pu: int | None) -> dict[str, float]:
     return v
 
 
-def deck(netlist: Path, ports: list[str], cond: Condition, codes=CODES) -> tuple[list[str], list[str]]:
-    """(circuit lines, control lines) of one condition's deck."""
+def deck(netlist: Path, ports: list[str], cond: Condition, codes=CODES, pairs=()) -> tuple[list[str], list[str]]:
+    """(circuit lines, control lines) of one condition's deck: every figure at `codes`, ``line`` at
+    each (PD code, PU code) of `pairs`."""
     models = kit_root() / "libs.tech/ngspice/models"
     vdd = cond.vdd
     nodes = {p: p.lower() for p in ports}
@@ -93,7 +98,12 @@ def deck(netlist: Path, ports: list[str], cond: Condition, codes=CODES) -> tuple
     if missing:
         raise ValueError(f"{netlist}: the {CELL} subckt lacks pins {missing}")
     lines = [f".lib '{models / 'cornerMOSlv.lib'}' {cond.mos}", f".lib '{models / 'cornerRES.lib'}' {cond.res}",
-             f".include '{netlist}'", f".temp {cond.temp}", ".option noacct",
+             f".include '{netlist}'", f".temp {cond.temp}",
+             # rshunt: a 1e12 ohm leak on every node (5e-11 of the line) for the extraction's
+             # floating conductors (32 capacitor-only islands), which otherwise leave the first
+             # operating point singular: gmin and source stepping fail into a transient op, ~1 s
+             # of each deck (as driverbench and bench/tx_eye do)
+             ".option noacct rshunt=1e12",
              f"Vdd vdd 0 {vdd}", "Rbias vbias 0 1G",
              f"Vpad src 0 DC {vdd / 2} AC 1", "Rser src pad 1m",
              *[f"V{p} {nodes[p]} 0 DC 0" for p in CONTROL],
@@ -114,6 +124,9 @@ def deck(netlist: Path, ports: list[str], cond: Condition, codes=CODES) -> tuple
         set_levels(_levels(vdd, k, k))
         ac(f"both{k}")
         ctl.extend([f"ac lin 1 {F_HIGH:g} {F_HIGH:g}", f"let z4g{k} = mag(v(pad)) / mag(i(vpad))", f"print z4g{k}"])
+    for pd, pu in pairs:
+        set_levels(_levels(vdd, pd, pu))
+        ac(f"line{pd}_{pu}")
     # calibration replica: the pad through R_EXT to the opposite rail; its DC node voltage
     ctl.append(f"alter Rser {R_EXT:g}")
     for half, rail in (("pd", vdd), ("pu", 0.0)):
@@ -125,22 +138,31 @@ def deck(netlist: Path, ports: list[str], cond: Condition, codes=CODES) -> tuple
 
 
 _NAME = re.compile(r"^(pd|pu|both|z4g|rep_pd|rep_pu)(\d+)$")
+_LINE = re.compile(r"^line(\d+)_(\d+)$")
 
 
 def measure(netlist: Path, ports: list[str], cond: Condition, workdir: Path, tag: str = "term",
-            codes=CODES) -> dict[str, list[float]]:
-    """One condition: {figure: [value per code]} (see the module docstring)."""
-    lines, ctl = deck(netlist, ports, cond, codes)
+            codes=CODES, pairs=()) -> dict:
+    """One condition: {figure: [value per code]} and ``line``: {(PD code, PU code): ohm} for
+    `pairs` (see the module docstring)."""
+    pairs = sorted(set(pairs))
+    bad = [p for p in pairs if not all(k in CODES for k in p)]
+    if bad:
+        raise ValueError(f"code pairs {bad} outside the codes {CODES[0]} .. {CODES[-1]}")
+    lines, ctl = deck(netlist, ports, cond, codes, pairs)
     v = ngspice(f"{tag}_{cond.name}", lines, ctl, workdir)
     out: dict[str, dict[int, float]] = {}
+    line: dict[tuple[int, int], float] = {}
     for key, val in v.items():
         m = _NAME.match(key)
         if m:
             out.setdefault(m.group(1), {})[int(m.group(2))] = val
+        elif m := _LINE.match(key):
+            line[int(m.group(1)), int(m.group(2))] = val
     want = ("pd", "pu", "both", "z4g", "rep_pd", "rep_pu")
-    if any(set(out.get(w, {})) != set(codes) for w in want):
+    if any(set(out.get(w, {})) != set(codes) for w in want) or set(line) != set(pairs):
         raise ValueError(f"ngspice printed an incomplete table for {tag} {cond.name}; see {workdir}")
-    return {w: [out[w][k] for k in codes] for w in want}
+    return {**{w: [out[w][k] for k in codes] for w in want}, "line": line}
 
 
 def monotonic_problems(values: list[float], what: str) -> list[str]:

@@ -2,6 +2,7 @@
 
     python -m flintmux.verify.termreport            # extract, measure every condition, print
     python -m flintmux.verify.termreport --commit   # also write reports/term.toml (the datasheet's source)
+    python -m flintmux.verify.termreport --recalibrate  # the calibration again on the committed sweep
 
 Extraction: Magic with the kit's magicrc, ``extract do resistance``, ``extresist all`` and
 ``ext2spice extresist on`` (every wire a resistor network, contacts and vias included, with the
@@ -15,7 +16,8 @@ Magic's extresist is known to crash on the kit's antenna diodes; this slice has 
 
 Measurement: flintmux.verify.termbench over every condition (3 resistor corners x 5 MOS corners
 x 3 temperatures), one ngspice process each, codes swept inside; calibration replayed by
-flintmux.verify.termcal.
+flintmux.verify.termcal, and the line measured with both halves on at the codes it picks (a
+second, short ngspice run per condition): the calibrated figures mean what the code table means.
 """
 from __future__ import annotations
 
@@ -39,8 +41,9 @@ from flintmux.verify.kit import KIT_MAGICRC, extract, need_tool
 WORK = BUILD / "term"
 MEASURED = ROOT / "reports" / "term.toml"
 COMMAND = "python -m flintmux.verify.termreport --commit"
-# the datasheet's tables against a fresh measurement: the bench is deterministic, so the
-# tolerance covers the tables' 4-digit rounding and nothing else
+# the datasheet's tables and the calibrated figures against a fresh measurement: the bench is
+# deterministic, so the tolerance covers the tables' 4-digit rounding and the operating point's
+# convergence (a code pair measured in another deck, after other codes: up to 0.02 %)
 TOLERANCE = 0.002
 STATED = ("pd", "pu", "both", "z4g")    # a condition's figures the datasheet states (and stale() checks)
 
@@ -119,8 +122,14 @@ def cap_crosscheck(workdir: Path = WORK) -> dict[str, tuple[float, float]]:
     return {n: (a.get(n, 0.0) * 1e15, b.get(n, 0.0) * 1e15) for n in ("PAD", "PD_EN", "PU_EN_B", "VDD", "VSS")}
 
 
-def measure_all(netlist: Path, ports: list[str], workdir: Path, conditions=T.CONDITIONS) -> dict:
-    return {c: T.measure(netlist, ports, c, workdir / "sim", tag="ext") for c in conditions}
+def measure_all(netlist: Path, ports: list[str], workdir: Path, conditions=T.CONDITIONS, pairs=None,
+                offsets=(termcal.OFFSET,)) -> dict:
+    """Every figure of each condition, with the line at the codes its calibration picks (at each
+    comparator offset of `offsets`); `pairs` ({condition: [(PD code, PU code)]}) are batched into
+    the condition's run."""
+    pairs = pairs or {}
+    return {c: termcal.measure(netlist, ports, c, workdir / "sim", "ext", pairs.get(c, ()), offsets)
+            for c in conditions}
 
 
 # ----------------------------------------------------------------- tables
@@ -157,7 +166,8 @@ def toml_text(results: dict, w: dict, caps: dict) -> str:
          f"pu_codes = [{s['pu_codes'][0]}, {s['pu_codes'][1]}]", ""]
     for key in ("typ", "low", "high", "pd", "pu", "z4g"):
         L.append(f"{key} = [" + ", ".join(f"{v:.6g}" for v in t[key]) + "]")
-    L += ["", "# calibration: condition, comparator offset sign, PD code, PU code, line resistance"]
+    L += ["", "# calibration: condition, comparator offset sign, PD code, PU code, line resistance (both",
+          "# halves on at those codes, measured as the code table is)"]
     L.append("calibrated = [" + ", ".join(f'["{n}", "{o}", {a}, {b}, {r:.6g}]' for n, o, a, b, r in t["calibrated"]) + "]")
     L += ["", "# per condition: figure = value per code 0..15"]
     for c, m in results.items():
@@ -171,6 +181,29 @@ def committed(path: Path = MEASURED) -> dict:
     if not path.is_file():
         raise FlowError(f"{path} missing; run {COMMAND}")
     return tomllib.loads(path.read_text())
+
+
+def calibration_problems(lines: dict[str, dict[tuple[int, int], float]], report: dict,
+                         tolerance: float = TOLERANCE) -> list[str]:
+    """Where a calibrated figure of the report (a row of ``calibrated``, or an end of the range
+    ``cal``) departs by more than `tolerance` of the measured value from the line measured with
+    both halves on at its codes (`lines`: {condition name: {(PD code, PU code): ohm}}); one
+    line each, named 'calibrated <condition> <offset sign>' or 'cal min' / 'cal max'."""
+    bad, measured = [], []
+    for name, off, pd, pu, r in report["calibrated"]:
+        a = lines.get(name, {}).get((pd, pu))
+        if a is None:
+            bad.append(f"calibrated {name} {off}: PD {pd} / PU {pu} not measured")
+            continue
+        measured.append(a)
+        if abs(a - r) > tolerance * abs(a):
+            bad.append(f"calibrated {name} {off}: PD {pd} / PU {pu} both halves on measured {a:.6g} ohm, "
+                       f"report {r:.6g} ohm")
+    if measured and "cal" in report:
+        for end, a, r in (("min", min(measured), report["cal"][0]), ("max", max(measured), report["cal"][1])):
+            if abs(a - r) > tolerance * abs(a):
+                bad.append(f"cal {end}: measured {a:.6g} ohm (both halves on at the codes picked), report {r:.6g} ohm")
+    return bad
 
 
 def stale(fresh: dict[str, list[float]], report: dict[str, list[float]], tolerance: float = TOLERANCE) -> list[str]:
@@ -188,12 +221,17 @@ def stale(fresh: dict[str, list[float]], report: dict[str, list[float]], toleran
     return bad
 
 
-def recalibrate(path: Path = MEASURED) -> str:
+def recalibrate(path: Path = MEASURED, workdir: Path = WORK) -> str:
     """The committed report with its tables and calibration recomputed from its own per-condition
-    measurements (after a change to flintmux.verify.termcal alone; nothing re-simulated)."""
+    measurements (after a change to flintmux.verify.termcal alone): the code sweeps are not
+    re-simulated, only the line with both halves on at the codes picked (one short run each)."""
     m = committed(path)
     by_name = {c.name: c for c in T.CONDITIONS}
-    results = {by_name[n]: {k: list(v) for k, v in d.items()} for n, d in m["conditions"].items()}
+    net, ports = extracted(workdir)
+    results = {}
+    for n, d in m["conditions"].items():
+        meas = {k: list(v) for k, v in d.items()}
+        results[by_name[n]] = termcal.measure_lines(meas, net, ports, by_name[n], workdir / "sim", "recal")
     w = dict(zip(("resistors", "capacitors", "rppd", "mos"), m["wiring"]))
     caps = {n: (a, b) for n, a, b in m["caps_fF"]}
     return toml_text(results, w, caps)
@@ -203,13 +241,15 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flintmux.verify.termreport", description=__doc__.splitlines()[0])
     ap.add_argument("--commit", action="store_true", help=f"write {MEASURED.relative_to(ROOT)}")
     ap.add_argument("--recalibrate", action="store_true",
-                    help="recompute the calibration in the committed report from its own measurements")
+                    help="recompute the calibration in the committed report from its own code sweeps "
+                         "(the line at the codes picked measured again)")
     a = ap.parse_args(argv)
-    if a.recalibrate:
-        MEASURED.write_text(recalibrate())
-        print(f"[term] recalibrated {MEASURED}")
-        return 0
     try:
+        if a.recalibrate:
+            text = recalibrate()       # whole text first: no partly written report
+            MEASURED.write_text(text)
+            print(f"[term] recalibrated {MEASURED}")
+            return 0
         net, ports = extracted()
         caps = cap_crosscheck()
         res = measure_all(net, ports, WORK)

@@ -77,19 +77,22 @@ def section(path: Path | None = None) -> list[str]:
           "",
           "## Calibration (flintmux.verify.termcal)", "",
           f"Each half against an external {T.R_EXT:g} ohm (0.1 %) to the opposite rail, on a replica slice; a "
-          f"comparator against VDD/2 from a matched pair of resistors (trip at R = {1 + termcal.TRIP:g} x the external); "
+          f"comparator against VDD/2 from a matched pair of resistors (trip at R = {1 + termcal.TRIP:.4g} x the external: "
+          f"the external less the pad wiring the two halves share, {termcal.R_SHARED:g} ohm, which carries both "
+          "halves' current on the line); "
           f"4-step successive approximation. Comparator offset assumed +-{termcal.OFFSET * 1e3:g} mV (both signs "
           "replayed). The replica is assumed to equal the line's slice (same layout, same die): "
           "mismatch between the two slices is not in these figures.", "",
           "| figure | value |", "|---|---|",
           f"| uncalibrated: code {k} kept at every condition | {un0:.2f} .. {un1:.2f} ohm "
           f"({(un0 / nom - 1) * 100:+.1f} .. {(un1 / nom - 1) * 100:+.1f} %) |",
-          f"| calibrated: every condition, both offsets | {c0:.2f} .. {c1:.2f} ohm "
+          f"| calibrated: the line, both halves on at the codes picked; every condition, both offsets | {c0:.2f} .. {c1:.2f} ohm "
           f"({(c0 / nom - 1) * 100:+.1f} .. {(c1 / nom - 1) * 100:+.1f} %) |",
           f"| codes picked | PD {m['pd_codes'][0]} .. {m['pd_codes'][1]}, PU {m['pu_codes'][0]} .. {m['pu_codes'][1]} |",
           "",
-          f"Tolerance of the check (tests/test_term.py): every table value within {TOLERANCE * 100:g} % of a fresh "
-          "measurement (the bench is deterministic; the tolerance covers the table's rounding)."]
+          f"Tolerance of the check (tests/test_term.py): every table value, and every calibrated figure of "
+          f"reports/term.toml, within {TOLERANCE * 100:g} % of a fresh measurement (the bench is deterministic; the "
+          "tolerance covers the table's rounding)."]
     return L
 
 

@@ -318,15 +318,20 @@ datasheet states; `tests/test_term.py` re-measures typ and the conditions that s
 minimum and maximum and fails on a table value (or a typ figure of the report) further than
 `termreport.TOLERANCE` (stated in the datasheet) from it, or on any code that does not lower the
 resistance; every row and code is shown to fail one printed step past that tolerance and to
-pass one step inside, above and below.
+pass one step inside, above and below. It also measures the line with both halves on at the
+codes of every calibrated figure of the report (all 45 conditions; shared case
+c-term-calibrated) and fails on a figure further than that tolerance from it, likewise shown at
+the edge.
 Calibration (phase 2, `flintmux/verify/termcal.py`): each half against an external 100 ohm to the
-opposite rail on a replica slice, a comparator against a matched divider half a step above target,
-a 4-step successive approximation; replayed on the measured replica voltages at every condition
-with a +-2 mV comparator offset. Measured (extracted, reports/term.toml): code 7 = 49.44 ohm at
+opposite rail on a replica slice, a comparator tripping at the external less the pad wiring both
+halves share (0.42 ohm, which carries both halves' current on the line), a 4-step successive
+approximation; replayed on the measured replica voltages at every condition with a +-2 mV
+comparator offset, and the line measured with both halves on at the codes picked. Measured (extracted, reports/term.toml): code 7 = 49.44 ohm at
 typ; 59.30 .. 41.61 ohm over the codes at typ, 36.66 .. 69.04 ohm over every condition; steps 0.84 .. 1.65 ohm, every code
 lowers the resistance at every condition; abs(Z) at 4 GHz 47.61 ohm (code 7, typ; PAD 48 fF).
-Uncalibrated (code 7 kept): 43.61 .. 57.64 ohm (-12.8 .. +15.3 %); calibrated: 49.17 .. 51.23 ohm
-(-1.7 .. +2.5 %), codes PD 2 .. 14, PU 1 .. 13.
+Uncalibrated (code 7 kept): 43.61 .. 57.64 ohm (-12.8 .. +15.3 %); calibrated: 49.23 .. 51.12 ohm
+(-1.5 .. +2.2 %), codes PD 2 .. 14, PU 1 .. 13; every figure here is the line with both halves
+on (the parallel of the halves measured apart reads ~0.2 ohm low: issue 33).
 
 ## Liberty (our own characterization)
 

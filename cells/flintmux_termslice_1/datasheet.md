@@ -62,7 +62,7 @@ Command: `python -m flintmux.verify.termreport --commit` (the Magic RC-extracted
 
 | code | line typ ohm | line min ohm | line max ohm | pull-down typ ohm | pull-up typ ohm | abs(Z) 4 GHz typ ohm |
 |---|---|---|---|---|---|---|
-| 0 | 59.30 | 52.37 | 69.04 | 119.07 | 117.48 | 54.46 |
+| 0 | 59.30 | 52.37 | 69.04 | 119.06 | 117.48 | 54.46 |
 | 1 | 57.65 | 50.90 | 67.13 | 115.75 | 114.15 | 53.40 |
 | 2 | 56.09 | 49.52 | 65.33 | 112.63 | 111.01 | 52.35 |
 | 3 | 54.62 | 48.21 | 63.63 | 109.68 | 108.04 | 51.35 |
@@ -93,15 +93,15 @@ Command: `python -m flintmux.verify.termreport --commit` (the Magic RC-extracted
 
 ## Calibration (flintmux.verify.termcal)
 
-Each half against an external 100 ohm (0.1 %) to the opposite rail, on a replica slice; a comparator against VDD/2 from a matched pair of resistors (trip at R = 1 x the external); 4-step successive approximation. Comparator offset assumed +-2 mV (both signs replayed). The replica is assumed to equal the line's slice (same layout, same die): mismatch between the two slices is not in these figures.
+Each half against an external 100 ohm (0.1 %) to the opposite rail, on a replica slice; a comparator against VDD/2 from a matched pair of resistors (trip at R = 0.9958 x the external: the external less the pad wiring the two halves share, 0.42 ohm, which carries both halves' current on the line); 4-step successive approximation. Comparator offset assumed +-2 mV (both signs replayed). The replica is assumed to equal the line's slice (same layout, same die): mismatch between the two slices is not in these figures.
 
 | figure | value |
 |---|---|
 | uncalibrated: code 7 kept at every condition | 43.61 .. 57.64 ohm (-12.8 .. +15.3 %) |
-| calibrated: every condition, both offsets | 49.17 .. 51.23 ohm (-1.7 .. +2.5 %) |
+| calibrated: the line, both halves on at the codes picked; every condition, both offsets | 49.23 .. 51.12 ohm (-1.5 .. +2.2 %) |
 | codes picked | PD 2 .. 14, PU 1 .. 13 |
 
-Tolerance of the check (tests/test_term.py): every table value within 0.2 % of a fresh measurement (the bench is deterministic; the tolerance covers the table's rounding).
+Tolerance of the check (tests/test_term.py): every table value, and every calibrated figure of reports/term.toml, within 0.2 % of a fresh measurement (the bench is deterministic; the tolerance covers the table's rounding).
 
 ## Checks (make check: tests/test_slices.py)
 
