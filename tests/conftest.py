@@ -103,20 +103,39 @@ def drc(gds):
     return res
 
 
+# The space rules the damaged-copy DRC run is shown to bite at: layer -> (its space rule, the
+# rules of other layers a closed gap keeps clear of: flintmux.verify.damage.spacing_cut).
+SPACING = {"Metal1": ("M1.b", {}), "GatPoly": ("Gat.b", {"Activ": "Gat.d"})}
+
+
+def spacing_copy(cell: str, layer: str) -> str:
+    """The name of `cell`'s copy in spacing_drc whose `layer` gap is closed one grid step below
+    its space rule (every other SPACING layer's gap closed to exactly its rule)."""
+    return f"{cell}_{SPACING[layer][0].split('.')[0].lower()}"
+
+
 @pytest.fixture(scope="session")
 def spacing_drc(gds):
-    """One kit DRC run over two damaged copies of every cell (flintmux.verify.damage.spacing_cut):
-    <cell>_dmg with a Metal1 gap closed one grid step below M1.b, <cell>_atrule with the same gap
-    closed to exactly M1.b (tests/test_damage.py, tests/test_harness_can_fail.py)."""
+    """One kit DRC run over damaged copies of every cell (flintmux.verify.damage.spacing_cut),
+    one copy per SPACING layer: that layer's gap closed one grid step below its space rule, and
+    in the same copy every other layer's gap closed to exactly its rule (tests/test_damage.py,
+    tests/test_harness_can_fail.py). So each copy has one layer that must be flagged and one at
+    its rule that must not, and no copy more than before (issue 32: a layer failing alone)."""
     from flintmux.layout.tech import GRID
     from flintmux.verify.damage import spacing_cut
     from flintmux.verify.kit import run_drc
     dmg = BUILD / "damage" / "matrix" / "spacing"
     bad = {}
     for n in sorted(CELLS):
-        for tag, short_by in (("dmg", GRID), ("atrule", 0.0)):
-            bad[f"{n}_{tag}"] = dmg / f"{n}_{tag}.gds"
-            spacing_cut(gds[n], n, bad[f"{n}_{tag}"], short_by=short_by)
+        for broken in SPACING:
+            name = spacing_copy(n, broken)
+            src = gds[n]
+            for layer, (rule, clear) in SPACING.items():
+                out = dmg / f"{name}.{layer}.gds"
+                spacing_cut(src, n, out, layer=layer, rule=rule, clear=clear,
+                            short_by=GRID if layer == broken else 0.0)
+                src = out
+            bad[name] = src
     return run_drc(bad, run_dir=dmg / "drc")
 
 

@@ -1,8 +1,9 @@
 """CI proves its own checks (statement of work; issue 8): damaged copies of
 EVERY cell, made in build/damage/, each caught by the check meant for it.
 
-  spacing  a Metal1 gap closed one grid step below M1.b -> kit DRC (one batched run);
-           the same gap at exactly M1.b must pass it
+  spacing  a Metal1 gap closed one grid step below M1.b, and in another copy a GatPoly gap
+           one grid step below Gat.b -> kit DRC (one batched run), flagged on that layer's
+           rules only; in each copy the other layer's gap sits at exactly its rule and passes
   contact  the only Cont of a gate removed          -> kit LVS
   swap     two inputs' labels traded                -> extracted sim vs Verilog
 (LEF pin moved: tests/test_lef.py; Liberty delay halved: tests/test_liberty.py;
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import record_damage
+from conftest import SPACING, record_damage, spacing_copy
 from flintmux.layout.build import BUILD
 from flintmux.verify.damage import remove_via, swap_labels
 from flintmux.errors import FlowError
@@ -31,23 +32,36 @@ DMG = BUILD / "damage" / "matrix"
 CASES = Path(__file__).parent / "cases"
 
 
-def _m1b(spacing_drc, block: str) -> int:
-    return sum(k for key, k in spacing_drc.by_block.items() if key == f"{block}:M1.b")
+def _flagged(spacing_drc, block: str) -> dict[str, int]:
+    """{rule: violations} the damaged-copy DRC run found in copy `block`."""
+    return {key.split(":", 1)[1]: k for key, k in spacing_drc.by_block.items() if key.split(":", 1)[0] == block}
 
 
+@pytest.mark.parametrize("layer", SPACING)
 @pytest.mark.parametrize("name", NAMES)
-def test_spacing_cut_caught_by_drc(name, spacing_drc):
-    """A Metal1 gap closed one manufacturing grid step below M1.b (conftest's spacing_drc)."""
-    hits = _m1b(spacing_drc, f"{name}_dmg")
-    record_damage(name, "spacing", "DRC M1.b" if hits else "MISSED")
-    assert hits, f"DRC missed the Metal1 gap one grid step below M1.b in {name}: {spacing_drc.by_block}"
+def test_spacing_cut_caught_by_drc(name, layer, spacing_drc):
+    """A `layer` gap closed one manufacturing grid step below its space rule (conftest's
+    spacing_drc): flagged, and on that layer's rules only (the other layer's gap in the same
+    copy sits at exactly its rule: one layer fails while the others pass)."""
+    rule = SPACING[layer][0]
+    got = _flagged(spacing_drc, spacing_copy(name, layer))
+    own = rule.split(".")[0] + "."
+    record_damage(name, f"space-{rule.split('.')[0]}", f"DRC {rule}" if got.get(rule) else "MISSED")
+    assert got.get(rule), f"DRC missed the {layer} gap one grid step below {rule} in {name}: {got}"
+    assert all(r.startswith(own) for r in got), \
+        f"{name}: the copy with only a {layer} gap below {rule} broke other layers' rules too: {got}"
 
 
+@pytest.mark.parametrize("layer", SPACING)
 @pytest.mark.parametrize("name", NAMES)
-def test_spacing_at_the_rule_passes_drc(name, spacing_drc):
-    """The same gap closed to exactly M1.b (one grid step less): not flagged M1.b."""
-    assert not _m1b(spacing_drc, f"{name}_atrule"), \
-        f"DRC flagged M1.b in {name} with a Metal1 gap at exactly M1.b: {spacing_drc.by_block}"
+def test_spacing_at_the_rule_passes_drc(name, layer, spacing_drc):
+    """The same `layer` gap closed to exactly its rule (one grid step less), in every other
+    copy: not flagged."""
+    rule = SPACING[layer][0]
+    for other in SPACING:
+        if other != layer:
+            got = _flagged(spacing_drc, spacing_copy(name, other))
+            assert rule not in got, f"DRC flagged {rule} in {name} with a {layer} gap at exactly {rule}: {got}"
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import shutil
 
+from conftest import spacing_copy
 from flintmux.layout.build import BUILD
 from flintmux.verify.damage import change_gate_net
 from flintmux.layout.library import get
@@ -15,9 +16,10 @@ DMG = BUILD / "damage"
 def test_spacing_cut_fails_drc(spacing_drc):
     """The pilot's Metal1 gap one grid step below M1.b is flagged, the same gap at M1.b is not
     (its copies in the batched damaged-copy DRC run, conftest's spacing_drc)."""
+    dmg, atrule = spacing_copy(PILOT, "Metal1"), spacing_copy(PILOT, "GatPoly")
     got = {k: n for k, n in spacing_drc.by_block.items() if k.startswith(PILOT + "_")}
-    assert got.get(f"{PILOT}_dmg:M1.b", 0) > 0, f"DRC missed the Metal1 gap one grid step below M1.b: {got}"
-    assert f"{PILOT}_atrule:M1.b" not in got, f"DRC flagged the Metal1 gap at exactly M1.b: {got}"
+    assert got.get(f"{dmg}:M1.b", 0) > 0, f"DRC missed the Metal1 gap one grid step below M1.b: {got}"
+    assert f"{atrule}:M1.b" not in got, f"DRC flagged the Metal1 gap at exactly M1.b: {got}"
 
 
 def test_gate_net_changed_fails_lvs(gds):

@@ -10,28 +10,33 @@ from flintmux.layout.tech import GRID, LAYERS, RULES
 
 
 def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: str = "M1.b",
-                short_by: float = GRID) -> tuple[float, float]:
+                short_by: float = GRID, clear: dict[str, str] | None = None) -> tuple[float, float]:
     """Close a gap between two <layer> shapes to (rule - short_by) um: by default one
     manufacturing grid step (GRID) below the rule, a copy DRC must flag; short_by=0 leaves it
-    exactly at the rule, a copy DRC must not flag.
+    exactly at the rule, a copy DRC must not flag. `rule` is the layer's space rule, its width
+    rule the same name with ".a" (M1.b -> M1.a, Gat.b -> Gat.a).
 
     The gap: the narrowest one wider than the rule (by a grid step at least, up to 3 x the rule)
     where two edges face each other over at least the layer's minimum width, and a box grown
-    from one shape into it down to one grid step below the rule comes near no other shape. So
-    the copies at the rule and below it close the same gap and differ by that one grid step.
-    Returns the (x, y) of the damage.
+    from one shape into it down to one grid step below the rule comes near no other shape, and
+    no shape of another layer nearer than its rule in `clear` ({layer: rule}, e.g. GatPoly kept
+    Gat.d from Activ: a gate grown over Activ would break rules of other layers, not only
+    `rule`). So the copies at the rule and below it close the same gap and differ by that one
+    grid step, and only `rule` can be broken. Returns the (x, y) of the damage.
     """
     ly = db.Layout()
     ly.read(str(gds))
     c = ly.cell(cell)
     li = ly.layer(*LAYERS[layer])
     reg = db.Region(c.begin_shapes_rec(li)).merged()
+    near = [(db.Region(c.begin_shapes_rec(ly.layer(*LAYERS[l]))).merged(), round(RULES[r] / ly.dbu))
+            for l, r in (clear or {}).items()]
     space = round(RULES[rule] / ly.dbu)
     grid = round(GRID / ly.dbu)
     keep = round((RULES[rule] - short_by) / ly.dbu)
     if keep > space or keep % grid:
         raise ValueError(f"{cell}: a gap of {rule} - {short_by} um is wider than {rule} or off the {GRID} um grid")
-    run = RULES[layer.replace("Metal", "M") + ".a"] / ly.dbu
+    run = RULES[rule.split(".")[0] + ".a"] / ly.dbu     # the layer's width rule: M1.b -> M1.a, Gat.b -> Gat.a
 
     def grown(p: db.EdgePair, keep: int) -> db.Box:
         """The box that leaves the gap of edge pair p `keep` wide."""
@@ -49,7 +54,8 @@ def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: st
         others = reg - reg.interacting(db.Edges([far]))
         after = (others + db.Region(box)).merged()
         return (after.count() == others.count() and after.space_check(space).is_empty()
-                and all(v.distance() == space - grid for v in (reg + db.Region(box)).merged().space_check(space).each()))
+                and all(v.distance() == space - grid for v in (reg + db.Region(box)).merged().space_check(space).each())
+                and all(o.interacting(db.Region(box.enlarged(d - 1, d - 1))).is_empty() for o, d in near))
 
     pairs = sorted((p for p in reg.space_check(3 * space, False, db.Metrics.Projection).each()
                     if p.distance() >= space + grid and min(p.first.length(), p.second.length()) >= run

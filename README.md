@@ -141,7 +141,9 @@ records its cell's generator and why.
   Shown to bite at the rule (`tests/test_damage.py`, one batched run of damaged copies):
   each cell's copy with a Metal1 gap closed one manufacturing grid step (the kit's grid, from
   c4m's technology) below M1.b (`layout/tech.py` RULES) is flagged M1.b, and its copy with the
-  same gap at exactly M1.b is not.
+  same gap at exactly M1.b is not; likewise a GatPoly gap against Gat.b (kept Gat.d from
+  Activ). Each copy breaks one layer and holds the other at exactly its rule, and is flagged
+  on the broken layer's rules only.
 - LVS: the kit's KLayout deck, against the hand CDL (never one derived from layout);
   the verdict is parsed from a fresh run directory each time.
 - Extraction: Magic (`extract all`, `ext2spice cthresh 0`), because it is fast
