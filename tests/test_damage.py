@@ -22,7 +22,7 @@ from flintmux.layout.build import BUILD
 from flintmux.verify.damage import remove_via, swap_labels
 from flintmux.errors import FlowError
 from flintmux.verify import biasdc
-from flintmux.verify.funcsim import functional_check
+from flintmux.verify.funcsim import CORNERS, functional_check
 from test_cells import held
 from flintmux.layout.library import CELLS
 from flintmux.verify.kit import extract, run_lvs
@@ -114,6 +114,44 @@ def test_inputs_swapped_caught_by_sim(name, gds):
         caught = True
     record_damage(name, what, "SIM" if caught else "MISSED")
     assert caught, f"extracted sim passed {name} with {what}"
+
+
+# A resistive bridge from the output to VSS (a classic defect: a conducting residue between two
+# wires) that only the slow corner sees: the output's pull-up holds a 1 above HI_FRAC of VDD
+# against it at typ but not at slow (ss models, 1.08 V, 125 C: a weaker PMOS). flintmux_dly2_1
+# at 13 kohm, the middle of the bridges this test's run passes at typ and fails at slow (11 ..
+# 16 kohm tried; 10 kohm fails typ too, 20 kohm passes both): its 1 samples at 0.837 VDD at
+# typ and 0.754 VDD at slow.
+BRIDGED, BRIDGE_OHM = "flintmux_dly2_1", 13e3
+
+
+def test_slow_only_damage_caught_at_slow(gds):
+    """Issue 32: each planted damage above is judged at typ; this one breaks the slow corner
+    alone, so a functional check that ignored slow (or simulated it at typ) would pass it.
+    Every corner of funcsim.CORNERS is run: typ must pass, slow must fail, and its message
+    name the corner."""
+    spec = CELLS[BRIDGED]
+    work = DMG / "bridge"
+    net = extract(BRIDGED, gds[BRIDGED], work / "ext")
+    text = net.read_text()
+    end = text.lower().rindex(".ends")
+    out = spec.outputs[0]
+    bad = work / f"{BRIDGED}_bridged.spice"
+    bad.write_text(text[:end] + f"Rbridge {out} VSS {BRIDGE_OHM:g}\n" + text[end:])
+    failed = {}
+    for corner in CORNERS:
+        res = functional_check(cell=BRIDGED, spice_path=bad, verilog_path=spec.verilog, inputs=list(spec.inputs),
+                               outputs=list(spec.outputs), corner=corner, workdir=work / corner)
+        if not res.ok:
+            failed[corner] = res
+    record_damage(BRIDGED, "bridge", "SIM slow" if list(failed) == ["slow"] else "MISSED")
+    assert list(failed) == ["slow"], (f"{BRIDGED} with {out} bridged to VSS by {BRIDGE_OHM:g} ohm failed at "
+                                      f"{sorted(failed) or 'no corner'}; must fail at slow alone:\n"
+                                      + "\n".join(r.table() for r in failed.values()))
+    res = failed["slow"]
+    assert res.message.startswith(f"{BRIDGED} @ slow:") and "mismatch" in res.message, res.message
+    mism = {(vo[out], so[out]) for _, vo, so in res.rows if vo != so}
+    assert mism == {("1", "x")}, f"the bridge must leave only the 1s short of HI_FRAC:\n{res.table()}"
 
 
 def test_cdl_width_change_named_by_lvs(gds):

@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,8 @@ import pytest
 from flintmux.verify import funcsim
 from flintmux.verify.funcsim import FlowError, functional_check
 from flintmux.tools import run
+
+from edges import edge_values
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -152,3 +155,51 @@ def test_cli_exit_codes(tmp_path):
     r = run(args, cell=EINV["cell"], step="funcsim-cli", log=tmp_path / "cli2.log", cwd=root)
     assert r.returncode == 1, r.stdout
     assert "MISMATCH" in r.stdout
+
+
+# ------------------------------------------------------------ the levels at their limits (issue 32)
+STEP = Decimal("0.001")        # V: one step of a sampled output (ngspice prints it to more digits)
+# the model's value of each row, and where both copies sit when the cell drives it cleanly
+RAILS = {"1": lambda vdd: (vdd, vdd), "0": lambda vdd: (0.0, 0.0), "z": lambda vdd: (vdd, 0.0)}
+# (model value, copy moved: 0 pull-up copy / 1 pull-down copy, level it is judged against)
+LEVELS = [("1", (0,), "hi"), ("1", (1,), "hi"), ("1", (0, 1), "hi"),
+          ("0", (0,), "lo"), ("0", (1,), "lo"), ("0", (0, 1), "lo"),
+          ("z", (0,), "hi"), ("z", (1,), "lo")]
+
+
+@pytest.mark.parametrize("corner", funcsim.CORNERS)
+@pytest.mark.parametrize("value,copies,level", LEVELS,
+                         ids=[f"{v}-{'+'.join('ud'[c] for c in cs)}" for v, cs, _ in LEVELS])
+def test_levels_bite_just_past_and_not_just_inside(value, copies, level, corner):
+    """judge() (the functional check's verdict on the sampled voltages) on three rows, a 1, a 0
+    and a Z, all driven to the rails but one copy (or both) of one row set one STEP past the
+    level it is judged against (HI_FRAC or LO_FRAC of the corner's VDD): that row, and only it,
+    mismatches; one STEP inside: every row matches."""
+    vdd = float(funcsim.CORNERS[corner]["vdd"])
+    frac = funcsim.HI_FRAC if level == "hi" else funcsim.LO_FRAC
+    ref = vdd if level == "hi" else 0.0        # the rail the copy is judged near
+    past, inside = edge_values(ref, frac * vdd, STEP)
+    assert abs(float(past) - frac * vdd) <= 1.2 * float(STEP) and abs(float(inside) - frac * vdd) <= 1.2 * float(STEP)
+    kinds = list(RAILS)
+    vectors = [{"A": k % 2, "B": k // 2} for k in range(len(kinds))]
+    model = [{"Y": k} for k in kinds]
+    for v, must_fail in ((past, True), (inside, False)):
+        volts = [{"Y": RAILS[k](vdd)} for k in kinds]
+        row = kinds.index(value)
+        pair = list(volts[row]["Y"])
+        for c in copies:
+            pair[c] = float(v)
+        volts[row]["Y"] = tuple(pair)
+        rows, bad = funcsim.judge(vectors, model, volts, vdd)
+        wrong = [k for k, (_, vo, so) in enumerate(rows) if vo != so]
+        assert wrong == ([row] if must_fail else []) and bad == len(wrong), \
+            (f"{corner} {value} row, copies {copies} at {v} V ({level} level {frac * vdd:.4f} V): "
+             f"judged {[so['Y'] for _, _, so in rows]}; must {'mismatch alone' if must_fail else 'match'}")
+
+
+def test_docstring_states_the_levels():
+    """The module's docstring is where the levels are written out: it must say what HI_FRAC and
+    LO_FRAC are (moving a constant alone fails here; the edge cases above follow the constants)."""
+    doc = " ".join(funcsim.__doc__.split())
+    want = f"both > {funcsim.HI_FRAC:g}*VDD -> 1, both < {funcsim.LO_FRAC:g}*VDD -> 0"
+    assert want in doc, f"funcsim's docstring does not say {want!r}"

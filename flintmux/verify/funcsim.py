@@ -42,7 +42,7 @@ _POWER = {"vdd", "vpwr", "vcc"}
 _GROUND = {"vss", "vgnd", "gnd"}
 _KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
-__all__ = ["CORNERS", "CheckResult", "FlowError", "functional_check", "main"]
+__all__ = ["CORNERS", "CheckResult", "FlowError", "functional_check", "judge", "main"]
 
 
 @dataclass
@@ -166,6 +166,17 @@ def rewrite_spice(text: str) -> tuple[str, int]:
             out.append(b)
         i = j
     return "\n".join(out) + "\n", n
+
+
+def judge(vectors: list[dict[str, int]], v_rows: list[dict[str, str]], volts: list[dict[str, tuple[float, float]]],
+          vdd: float, warmup: int = 0) -> tuple[list, int]:
+    """The SPICE side's samples, per row {output: (V of the pull-up copy, V of the pull-down
+    copy)}, classified at HI_FRAC / LO_FRAC of vdd, beside the Verilog model's rows:
+    (rows (vector, verilog outs, spice outs), the mismatches from row `warmup` on). The
+    check's whole verdict on measured voltages (tests give it constructed ones)."""
+    s_rows = [{o: _classify(vu, vd, vdd) for o, (vu, vd) in vr.items()} for vr in volts]
+    rows = list(zip(vectors, v_rows, s_rows))
+    return rows, sum(1 for _, vo, so in rows[warmup:] if vo != so)
 
 
 def _classify(vu: float, vd: float, vdd: float) -> str:
@@ -315,17 +326,7 @@ def _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdi
         err = next((l.strip() for l in text.splitlines()
                     if re.search(r"error|too small|failed|could not", l, re.I)), f"exit code {r.returncode}")
         raise FlowError(f"ngspice run for {cell} at {corner} gave {len(meas)} of {want} samples: {err} (see {log})")
-    spice_rows, volts = [], []
-    for k in range(n):
-        row, vrow = {}, {}
-        for o in outputs:
-            ol = o.lower()
-            vu, vd = meas[f"mu_{k}_{ol}"], meas[f"md_{k}_{ol}"]
-            row[o] = _classify(vu, vd, vdd)
-            vrow[o] = (vu, vd)
-        spice_rows.append(row)
-        volts.append(vrow)
-    return spice_rows, volts
+    return [{o: (meas[f"mu_{k}_{o.lower()}"], meas[f"md_{k}_{o.lower()}"]) for o in outputs} for k in range(n)]
 
 
 # --------------------------------------------------------------------------
@@ -384,10 +385,8 @@ def functional_check(*, cell: str, spice_path: Path, verilog_path: Path, inputs:
 
     spice_text, _ = rewrite_spice(raw)
     v_rows = _run_verilog(cell, verilog_path, inputs, outputs, vectors, workdir)
-    s_rows, volts = _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff, hold)
-
-    rows = [(vec, vo, so) for vec, vo, so in zip(vectors, v_rows, s_rows)]
-    bad = sum(1 for _, vo, so in rows[warmup:] if vo != so)
+    volts = _run_spice(cell, spice_text, ports, inputs, outputs, vectors, corner, workdir, load_ff, hold)
+    rows, bad = judge(vectors, v_rows, volts, float(CORNERS[corner]["vdd"]), warmup)
     dt = time.monotonic() - t0
     msg = (f"{cell} @ {corner}: {len(rows)} vectors, " +
            ("all match" if not bad else f"{bad} mismatch(es)") + f" ({dt:.1f}s)")

@@ -152,7 +152,11 @@ records its cell's generator and why.
   than schematic, as expected). klayout-pex needs Python 3.12 and a second venv.
 - Simulation: one ngspice process per cell and corner: typ = `mos_tt`, 1.20 V,
   25 C; slow = `mos_ss`, 1.08 V, 125 C. Tri-state outputs are judged Z when a copy
-  with a weak pull-up and a copy with a weak pull-down disagree.
+  with a weak pull-up and a copy with a weak pull-down disagree; a 1 needs both copies above
+  0.8 VDD, a 0 both below 0.2 VDD (`verify/funcsim.py` HI_FRAC, LO_FRAC: each level shown to
+  bite 1 mV past it and not 1 mV inside, for each copy, at both corners). A damage that only
+  the slow corner sees (flintmux_dly2_1's output bridged to VSS by a resistor its pull-up beats
+  at typ but not at slow) passes typ and fails slow, named at slow (`tests/test_damage.py`).
 
 ## Checks that cannot be fooled (issue 14)
 
