@@ -4,6 +4,7 @@ the check flags kit cells copied under our names (copies built in build/ only)."
 from __future__ import annotations
 
 import sys
+from decimal import Decimal
 
 import klayout.db as db
 import pytest
@@ -15,6 +16,8 @@ from flintmux.layout.template import ROOT, load as load_template
 from flintmux.tools import run
 from flintmux.verify import xor
 from flintmux.verify.xor import check, kit_cells, load_library, print_report
+
+from edges import edge_values
 
 DMG = BUILD / "damage" / "xor"
 
@@ -150,3 +153,53 @@ def test_kit_libraries_loaded():
     assert libs == {"sg13g2_stdcell", "sg13g2_io"}
     assert sum(k.startswith("sg13g2_stdcell/") for k in kit) >= 80
     assert "sg13g2_io/sg13g2_IOPadOut16mA" in kit
+
+
+# ------------------------------------------------------------ NEAR_FRACTION at its limit (issue 32)
+STEP = Decimal("0.0001")       # the fraction as the report and the check's lines print it
+
+
+def _plus_area(geo: "xor.Geo", name: str, layer: str, fraction: float) -> "xor.Geo":
+    """`geo` (a kit cell's copy) with a rectangle 1 um tall on `layer`, 1 um right of the cell,
+    as wide as makes the copy's XOR against its original (the rectangle) `fraction` of the
+    copy's own area on the XOR layers: area A = f K / (1 - f), K the original's area."""
+    own = sum(geo.area.values())
+    h = 1000
+    w = round(fraction * own / (1 - fraction) / h)
+    box = db.Box(geo.bbox.right + 1000, geo.bbox.bottom, geo.bbox.right + 1000 + w, geo.bbox.bottom + h)
+    return xor.Geo(geo.lib, name, dict(geo.regions, **{layer: (geo.regions[layer] + db.Region(box)).merged()}))
+
+
+def test_near_fraction_bites_just_below_and_not_just_above():
+    """A kit cell's copy (sg13g2_einvn_2) with a known area added on one XOR layer, so its XOR
+    against the kit original is one printed step (0.0001) below NEAR_FRACTION of its own area:
+    flagged a near copy; one step above: passes. On each of Activ, GatPoly and Metal1, all six
+    copies in one check, so a copy that passes beside one that fails is seen too."""
+    kit = "sg13g2_einvn_2"
+    base = load_library(_fake("stdcell_gds", kit, "flintmux_fake_edge"), "flintmux", ["flintmux_fake_edge"])
+    past, inside = edge_values(1.0, xor.NEAR_FRACTION, STEP)     # from a cell of its own (1) down to the limit
+    ours, want_near = {}, set()
+    for layer in xor.XOR_LAYERS:
+        for f, near in ((past, True), (inside, False)):
+            name = f"flintmux_fake_{layer}_{f}"
+            ours[name] = _plus_area(base["flintmux_fake_edge"], name, layer, float(f))
+            if near:
+                want_near.add(name)
+    rep = check(ours)
+    wrong = []
+    for name, m in rep.closest.items():
+        f = Decimal(name.rsplit("_", 1)[1])
+        if m.kit != f"sg13g2_stdcell/{kit}" or f"{m.fraction:.4f}" != str(f):
+            wrong.append(f"{name}: closest {m.line()}; built to be {f} of {kit}")
+    got = {m.ours for m in rep.near}
+    if got != want_near or rep.equal:
+        wrong.append(f"near copies {sorted(got)}, must be {sorted(want_near)} (NEAR_FRACTION {xor.NEAR_FRACTION:g})")
+    assert not wrong, "\n".join(wrong)
+
+
+def test_readme_states_the_near_fraction():
+    """The README states the limit; the check and the report follow NEAR_FRACTION (moving it alone
+    fails here, and test_no_cell_equals_a_kit_cell until reports/xor.md is rewritten)."""
+    text = " ".join((ROOT / "README.md").read_text().split())
+    want = f"is below {xor.NEAR_FRACTION:g} of its own area"
+    assert want in text, f"README does not say {want!r}"

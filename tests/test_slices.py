@@ -159,7 +159,8 @@ def monkeypatch_module():
 @pytest.mark.parametrize("name", NAMES)
 def test_slice_not_a_kit_cell(name, slice_xor):
     m = slice_xor.closest[name]
-    assert not m.equal and m.fraction >= xor.NEAR_FRACTION, f"{name}: {m.line()}"
+    # the check's own verdict (xor.check: equal, or below NEAR_FRACTION), not a copy of it
+    assert m not in slice_xor.equal + slice_xor.near, f"{name}: {m.line()}"
 
 
 def test_every_slice_key_read():

@@ -188,7 +188,9 @@ and the other case files), never in a committed file:
   whose XOR on Activ/GatPoly/Metal1 is below 0.25 of its own area on those layers (ours sit at
   0.42 .. 0.87: each cell's closest kit cell in `reports/xor.md`, written by `python -m
   flintmux.verify.xor --write`, which the test requires to equal the XOR it computes; kit
-  mux2_1 with a 0.01 x 0.44 um sliver at 0.0002).
+  mux2_1 with a 0.01 x 0.44 um sliver at 0.0002). At the limit: kit einvn_2 with a rectangle
+  added on one of the three layers is flagged one printed step (0.0001) below it and passes
+  one step above, on each layer.
 - Every external tool call goes through `flintmux/tools.py`: a per-step timeout (`TIMEOUTS`;
   `FLINTMUX_TIMEOUT=<s>` overrides them all), output in a log, and on a hang the tool's process
   group killed and one line `<cell>: <step>: <tool> did not finish within N s (killed); see <log>`.
