@@ -22,6 +22,8 @@ from flintmux.verify.unmet import key_read
 from flintmux.views import slicesheet
 from flintmux.views.lef import check_against_layout, committed_difference, lef_path, parse_lef
 
+from edges import edge_values, sig_step
+
 NAMES = sorted(SLICES)
 OUT = BUILD / "slices"
 
@@ -186,9 +188,8 @@ RAILS = {"VDD", "VSS"}
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_tie_dc(corner):
     v = SB.tie_dc(SLICES[TIE], corner, OUT / "bench")
-    vdd = CORNERS[corner]["vdd"]
-    assert v["hi"] >= (1 - SB.TIE_MARGIN) * vdd and v["lo"] <= SB.TIE_MARGIN * vdd, \
-        f"{TIE} at {corner}: TIE_HI {v['hi']:.4f} V, TIE_LO {v['lo']:.4f} V (VDD {vdd})"
+    bad = SB.tie_problems({corner: v})
+    assert not bad, f"{TIE}: {bad}"
 
 
 def test_tie_dc_can_fail(monkeypatch):
@@ -205,7 +206,51 @@ def test_tie_dc_can_fail(monkeypatch):
         return bad, ports
     monkeypatch.setattr(SB, "extracted", broken)
     v = SB.tie_dc(SLICES[TIE], "typ_1p20V_25C", OUT / "bench_damage")
-    assert v["lo"] > SB.TIE_MARGIN * CORNERS["typ_1p20V_25C"]["vdd"], v
+    bad = SB.tie_problems({"typ_1p20V_25C": v})
+    assert [b.split(" ")[1] for b in bad] == ["TIE_LO"], (v, bad)
+
+
+def _committed(name: str) -> dict[str, list[float]]:
+    """{corner: [values]} of a slice in reports/slices.toml (what the datasheet tables print)."""
+    import tomllib
+    return tomllib.loads(SB.MEASURED.read_text())[name]["corners"]
+
+
+TOML_SIG = 6           # reports/slices.toml prints 6 significant digits (SB.toml_text)
+
+
+@pytest.mark.parametrize("out", ["TIE_HI", "TIE_LO"])
+def test_tie_margin_bites_just_past_and_not_just_inside(out):
+    """Issue 32: at each corner the committed tie figures with one output set one printed step
+    (6 significant digits, as reports/slices.toml prints) past TIE_MARGIN of VDD from its rail:
+    that corner and output are named alone; one step inside: passes."""
+    keys = SB.BENCHES["tie"]["keys"]
+    base = {c: dict(zip(keys, v)) for c, v in _committed(TIE).items()}
+    assert set(base) == set(CORNERS) and not SB.tie_problems(base), base
+    wrong = []
+    for c, v in base.items():
+        vdd = v["vdd"]
+        ref, edge = (vdd, (1 - SB.TIE_MARGIN) * vdd) if out == "TIE_HI" else (0.0, SB.TIE_MARGIN * vdd)
+        for value, must_fail in zip(edge_values(ref, edge, sig_step(edge, TOML_SIG)), (True, False)):
+            one = {c_: dict(v_) for c_, v_ in base.items()}
+            one[c]["hi" if out == "TIE_HI" else "lo"] = float(value)
+            bad = SB.tie_problems(one)
+            if [b.split(" ")[:2] for b in bad] != ([[f"{c}:", out]] if must_fail else []):
+                wrong.append(f"{c} {out} {value} V (limit {edge:.6g} V): {bad or 'passed'}; must "
+                             f"{'be named alone' if must_fail else 'pass'}")
+    assert not wrong, "\n".join(wrong)
+
+
+def test_datasheets_state_the_tie_margin_and_tolerance():
+    """The tie and decap datasheets' checks sentences (flintmux.views.slicesheet.CHECKS) state
+    TIE_MARGIN and DECAP_TOLERANCE: moving a constant alone fails here."""
+    tie = " ".join(slicesheet.CHECKS["tie"])
+    want = f"TIE_HI >= {(1 - SB.TIE_MARGIN) * 100:g} % of VDD, TIE_LO <= {SB.TIE_MARGIN * 100:g} % of VDD"
+    assert want in tie, f"the tie datasheet does not say {want!r}: {tie}"
+    for kind in ("decap", "swingref"):
+        text = " ".join(slicesheet.CHECKS[kind])
+        assert re.search(rf"compared with this table \((tolerance )?{SB.DECAP_TOLERANCE * 100:g} %", text), \
+            f"the {kind} datasheet does not state {SB.DECAP_TOLERANCE:.0%}: {text}"
 
 
 def gates_on_rails(netlist: str) -> list[str]:
@@ -244,10 +289,35 @@ def test_decap_figures_match_datasheet(decap_fresh):
     assert not bad, f"{DECAP} datasheet vs a fresh measurement (tolerance {SB.DECAP_TOLERANCE:.0%}): {bad}"
 
 
-def test_decap_datasheet_check_can_fail(decap_fresh):
-    sheet = SB.datasheet_figures(SLICES[DECAP].folder / "datasheet.md")
-    off = {c: [v * 1.05 if k == 1 else v for k, v in enumerate(vals)] for c, vals in sheet.items()}
-    assert any("column 2" in b for b in SB.compare_to_datasheet(decap_fresh, off))
+SHEET_SIG = 4          # the slice datasheets' measured tables print 4 significant digits
+
+
+@pytest.mark.parametrize("side", ["away", "toward"])
+@pytest.mark.parametrize("name", [DECAP, "flintmux_swingrefslice_1"])
+def test_datasheet_check_bites_just_past_its_tolerance(name, side):
+    """Issue 32: compare_to_datasheet (DECAP_TOLERANCE of the larger value) against the committed
+    figures (reports/slices.toml, a stand-in for a fresh measurement): every value of the
+    datasheet's table, each corner and column (the swing reference's negative steps too), set
+    one printed step (4 significant digits) past the tolerance, away from zero or toward it: named
+    alone; one step inside: passes. The rest of the table as the datasheet prints it."""
+    tol = SB.DECAP_TOLERANCE
+    fresh = _committed(name)
+    sheet = SB.datasheet_figures(SLICES[name].folder / "datasheet.md")
+    assert set(sheet) == set(fresh) and not SB.compare_to_datasheet(fresh, sheet), (fresh, sheet)
+    wrong = []
+    for c, vals in fresh.items():
+        for k, a in enumerate(vals):
+            edge = a / (1 - tol) if side == "away" else a * (1 - tol)
+            for value, must_fail in zip(edge_values(a, edge, sig_step(edge, SHEET_SIG)), (True, False)):
+                off = {c_: list(v) for c_, v in sheet.items()}
+                off[c][k] = float(f"{value:.{SHEET_SIG}g}")
+                dev = abs(off[c][k] - a) / max(abs(a), abs(off[c][k]))
+                bad = SB.compare_to_datasheet(fresh, off)
+                if [b.split(":")[0] for b in bad] != ([f"{c} column {k + 1}"] if must_fail else []) \
+                        or not (tol < dev <= 1.2 * tol if must_fail else 0.8 * tol <= dev < tol):
+                    wrong.append(f"{c} column {k + 1} {a:.6g} -> {off[c][k]} ({dev / tol:.3f} x the tolerance): "
+                                 f"{bad or 'passed'}; must {'be named alone' if must_fail else 'pass'}")
+    assert not wrong, "\n".join(wrong)
 
 
 def test_decap_short_is_caught_by_lvs(sgds, tmp_path):

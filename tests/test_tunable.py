@@ -10,7 +10,8 @@ on the Magic-extracted netlists, at typ, slow and fast.
   corner;
 * the bias cell's VBN rises and VBP falls with the control, and its mirrored stage
   currents rise, at every corner (its DC figures against the datasheet: tests/test_cells.py).
-Each check is shown to fail on a damaged copy of its input.
+Each check is shown to fail on a damaged copy of its input; the datasheet comparisons (TOL_MV,
+TOL_REL) one printed step past their limits, above and below, and not one step inside.
 """
 from __future__ import annotations
 
@@ -23,6 +24,8 @@ from flintmux.layout.build import BUILD
 from flintmux.layout.library import CELLS
 from flintmux.layout.template import ROOT
 from flintmux.verify import biasdc
+
+from edges import edge_values, sig_step
 
 TUNABLE = sorted(n for n, s in CELLS.items() if s.bias and s.bias.cell != n)
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
@@ -106,7 +109,6 @@ def test_curve_check_can_fail():
     narrow[CORNERS[2]][lo] = narrow[CORNERS[2]][hi] * 1.5
     probs = curve_problems(name, narrow)
     assert any("tuning ratio" in p for p in probs) and any("outside the range" in p for p in probs), probs
-    assert biasdc.compare_curve([x * 1.05 for x in good[CORNERS[0]]], good[CORNERS[0]])
 
 
 @pytest.mark.parametrize("name", sorted({CELLS[n].bias.cell for n in TUNABLE}))
@@ -122,16 +124,82 @@ def test_bias_moves_the_right_way(name):
     assert not bad, f"{name}: " + "; ".join(bad)
 
 
-def test_bias_dc_check_can_fail():
-    """Damage: the datasheet's VBN off by 3 mV at one level, a current 2 % off: both named."""
-    name = sorted({CELLS[n].bias.cell for n in TUNABLE})[0]
-    r = biasdc.load()[name][CORNERS[0]]
-    assert biasdc.compare_dc(r, r) == []
-    bad = {k: list(v) for k, v in r.items()}
-    bad["vbn"][3] += 0.003
-    bad["in_uA"][5] *= 1.02
-    probs = biasdc.compare_dc(r, bad)
-    assert any(p.startswith("vbn") for p in probs) and any(p.startswith("in_uA") for p in probs), probs
+# ----------------------------------------------------------------- the tolerances at their limits (issue 32)
+SIDES = {"above": 1, "below": -1}
+FIG_SIG = 6            # figures.toml prints 6 significant digits (biasdc.toml_text)
+BIAS = sorted({CELLS[n].bias.cell for n in TUNABLE})
+
+
+def _edge(a: float, volts: bool, sign: int) -> float:
+    """The limit of value a on one side: TOL_MV for a voltage, TOL_REL of the larger value else."""
+    if volts:
+        return a + sign * biasdc.TOL_MV * 1e-3
+    assert a > 0, a
+    return a / (1 - biasdc.TOL_REL) if sign > 0 else a * (1 - biasdc.TOL_REL)
+
+
+def _edge_problems(values: list[float], label: str, volts: bool, sign: int, judge) -> list[str]:
+    """Each value of `values` (a committed figure at each control level) set, as figures.toml
+    prints it, one printed step past its limit (must be named, alone) and one step inside (must
+    pass), the others as committed: judge(sheet values) -> problems. What went otherwise."""
+    wrong = []
+    for j, a in enumerate(values):
+        edge = _edge(a, volts, sign)
+        allowed = abs(edge - a)
+        for value, must_fail in zip(edge_values(a, edge, sig_step(edge, FIG_SIG)), (True, False)):
+            sheet = list(values)
+            sheet[j] = float(f"{value:.{FIG_SIG}g}")
+            dev = abs(sheet[j] - a) / (allowed if volts else max(a, sheet[j]) * biasdc.TOL_REL)
+            bad = judge(sheet)
+            want = [f"{label} at VCTRL = {biasdc.CURVE[j]:g} VDD"] if must_fail else []
+            if [b.split(":")[0] for b in bad] != want or not (1 < dev <= 1.2 if must_fail else 0.8 <= dev < 1):
+                wrong.append(f"{label} at {biasdc.CURVE[j]:g} VDD {a:.6g} -> {sheet[j]} ({dev:.3f} x the tolerance): "
+                             f"{bad or 'passed'}; must {'be named alone' if must_fail else 'pass'}")
+    return wrong
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("key", ["vbn", "vbp", "idd_uA", "in_uA", "ip_uA"])
+@pytest.mark.parametrize("name", BIAS)
+def test_bias_dc_check_bites_just_past_its_tolerance(name, key, side):
+    """biasdc.compare_dc on the committed figures: every level of `key` at every corner set one
+    printed step past TOL_MV (voltages) or TOL_REL (currents) of the committed value, above or
+    below: that level of that key is named alone; one step inside: passes."""
+    data = biasdc.load()[name]
+    wrong = []
+    for c in CORNERS:
+        r = data[c]
+        assert not biasdc.compare_dc(r, r)
+        wrong += [f"{c}: {w}" for w in _edge_problems(
+            r[key], key, key in ("vbn", "vbp"), SIDES[side],
+            lambda sheet, r=r: biasdc.compare_dc(r, {**r, key: sheet}))]
+    assert not wrong, "\n".join(wrong[:20])
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("name", TUNABLE)
+def test_curve_check_bites_just_past_its_tolerance(name, side):
+    """biasdc.compare_curve on the committed curve: every level at every corner set one printed
+    step past TOL_REL of the committed delay, above or below: that level is named alone; one
+    step inside: passes."""
+    data = biasdc.load()[name]
+    wrong = []
+    for c in CORNERS:
+        d = data[c]["delay_ps"]
+        wrong += [f"{c}: {w}" for w in _edge_problems(
+            d, "delay", False, SIDES[side], lambda sheet, d=d: biasdc.compare_curve(d, sheet))]
+    assert not wrong, "\n".join(wrong[:20])
+
+
+@pytest.mark.parametrize("name", TUNABLE + BIAS)
+def test_figures_state_the_tolerances(name):
+    """Each committed figures.toml (which the datasheets quote) states the tolerances the check
+    applies: moving TOL_MV or TOL_REL alone fails here."""
+    import tomllib
+    d = tomllib.loads((CELLS[name].folder / biasdc.FIGURES).read_text())
+    assert (d["tol_mv"], d["tol_rel"]) == (biasdc.TOL_MV, biasdc.TOL_REL), \
+        f"{name}: {biasdc.FIGURES} states {d['tol_mv']} mV / {d['tol_rel']}, the check applies " \
+        f"{biasdc.TOL_MV} mV / {biasdc.TOL_REL}"
 
 
 def test_block_drives_every_bias_input_from_its_bias_cell(monkeypatch):

@@ -201,6 +201,19 @@ def datasheet_figures(path: Path) -> dict[str, list[float]]:
     return rows
 
 
+def tie_problems(fresh: dict[str, dict[str, float]]) -> list[str]:
+    """Where the tie slice's outputs ({corner: tie_dc(...)}) are not within TIE_MARGIN of VDD
+    of their rails: one line per corner and output."""
+    bad = []
+    for corner, v in fresh.items():
+        vdd = v["vdd"]
+        if not v["hi"] >= (1 - TIE_MARGIN) * vdd:
+            bad.append(f"{corner}: TIE_HI {v['hi']:.6g} V below {1 - TIE_MARGIN:.0%} of VDD {vdd:g} V")
+        if not v["lo"] <= TIE_MARGIN * vdd:
+            bad.append(f"{corner}: TIE_LO {v['lo']:.6g} V above {TIE_MARGIN:.0%} of VDD {vdd:g} V")
+    return bad
+
+
 def compare_to_datasheet(fresh: dict[str, list[float]], sheet: dict[str, list[float]],
                          tolerance: float = DECAP_TOLERANCE) -> list[str]:
     """Where a fresh measurement differs from the datasheet by more than ``tolerance`` (relative)."""

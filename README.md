@@ -259,7 +259,9 @@ into the functional check, the characterization and the Liberty re-simulation, s
 pins sit at the DC levels the real bias cell gives at that control. The per-corner Liberty
 is at the nominal point; `cells/flintmux_dlyt_1/*_vctrl_{min,max}.lib` hold the others.
 `python -m flintmux.verify.biasdc --commit` measures the delay-versus-control curve and the
-bias cell's DC figures into cells/<name>/figures.toml (the datasheets quote them, tests re-measure them);
+bias cell's DC figures into cells/<name>/figures.toml (the datasheets quote them, tests re-measure them
+within `biasdc.TOL_MV` for voltages and `TOL_REL` for currents and delays; every committed value set
+one printed step past either limit, above or below, is named alone, one step inside passes);
 `python -m bench.tunable_report --report reports/tunable.md`. In the tx4 block the bias cell's
 control is the block port `vctrl` and its outputs feed the tunable cell.
 
@@ -276,7 +278,10 @@ characterization, funcsim and the tx4 block never see them. Checks: `tests/test_
 (kit DRC in a tap / slice / slice / tap column, two columns side by side; kit LVS; device-less
 slices by `verify/slices.empty_lvs`, because the kit deck extracts no circuit from them;
 XOR; DC figures from `python -m flintmux.verify.slicebench --commit` into
-`reports/slices.toml`) and `tests/test_padstack.py` (`python -m flintmux.block.padstack`:
+`reports/slices.toml`: the tie outputs within `slicebench.TIE_MARGIN` of VDD of their rails, the
+decap and swing-reference tables equal to a fresh measurement within `DECAP_TOLERANCE`, each
+value shown named one printed step past its limit, on both sides, and passing one step inside)
+and `tests/test_padstack.py` (`python -m flintmux.block.padstack`:
 every slice type abutting beside a kit `sg13g2_IOPadOut16mA`, DRC zero at the template
 width and at a 90 um IO LEF width, column LVS against the assembled hand CDLs).
 
