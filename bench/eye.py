@@ -48,7 +48,9 @@ Measurements (all at the VDD/2 crossing of Y, from ``wrdata`` of v(y), v(ck), v(
   CK-pin crossing belongs to source edge j.  mismatch = mean delay of D0 slots
   (even k, CK rising) - mean delay of D1 slots (odd k, CK falling).
 * Also: duty cycle of CK at the pin, and the smallest pin-level distance between
-  a data change and its capturing CK edge (ideal UI/2), to show the stimulus is sane.
+  a data change and its capturing CK edge (ideal UI/2), to show the stimulus is sane
+  (stimulus_problems: that distance above PIN_MARGIN_UI = 0.35 UI, the duty strictly
+  between 0.45 and 0.55, DUTY_BAND).
 
 Kit reference serialisers (written into build/ at run time from the kit spice):
   kitref_sermux:        CK -> sg13g2_inv_1 -> GATE of sg13g2_dlhq_1 (D0 latch, transparent
@@ -110,6 +112,11 @@ TAU_STEPS_PER_UI = 64
 TAU_SPAN_UI = 6
 NGSPICE_THREADS = 1
 OPEN_UI = 0.7         # max-rate criterion: eye width > 0.7 UI at slow
+# the stimulus as designed (stimulus_problems, on every kit reference run of tests/test_eye.py):
+# each data pin changes more than PIN_MARGIN_UI from its capturing CK edge (ideal UI/2), and
+# CK's duty cycle at the pin lies strictly inside DUTY_BAND
+PIN_MARGIN_UI = 0.35
+DUTY_BAND = (0.45, 0.55)
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4",
              "sg13g2_dlhq_1", "sg13g2_mux2_1", "sg13g2_ebufn_2")
 DEFAULT_RATES = (2, 3, 4, 5, 6, 8, 10, 12)
@@ -452,6 +459,18 @@ def analyse(t, y, ck, d0, d1, meta, name, corner, rate) -> tuple[EyeResult, dict
                     d_d0 * 1e12, d_d1 * 1e12, duty, min(margins) * 1e12 if margins else math.nan,
                     errors, extra, int(k1 - k0), 0.0)
     return res, dict(tau=tau, good=good, taus=taus, h=h)
+
+
+def stimulus_problems(r: EyeResult) -> list[str]:
+    """Where a run's stimulus at the pins is not as designed (PIN_MARGIN_UI, DUTY_BAND): one
+    line each; a figure that could not be measured (NaN) is a problem too."""
+    bad = []
+    if not r.pin_margin_ps > PIN_MARGIN_UI * r.ui_ps:
+        bad.append(f"D-CK pin margin {r.pin_margin_ps:.1f} ps, not above {PIN_MARGIN_UI:g} UI "
+                   f"({PIN_MARGIN_UI * r.ui_ps:.1f} ps)")
+    if not DUTY_BAND[0] < r.ck_duty < DUTY_BAND[1]:
+        bad.append(f"CK duty {r.ck_duty:.4f}, not strictly between {DUTY_BAND[0]:g} and {DUTY_BAND[1]:g}")
+    return bad
 
 
 def plot_eye(t, y, meta, res: EyeResult, out: Path) -> Path:

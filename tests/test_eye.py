@@ -19,9 +19,11 @@ All simulations run once per module, JOBS at a time (one ngspice each).
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from decimal import Decimal
 
 import numpy as np
 import pytest
@@ -29,6 +31,8 @@ import pytest
 from bench import eye
 from flintmux import usable_cpus
 from flintmux.layout.library import CELLS
+
+from edges import edge_values
 
 SERMUX = sorted(n for n in CELLS if n.startswith("flintmux_sermux_"))
 CORNERS = ("typ", "slow")
@@ -191,8 +195,8 @@ def test_sermux_beats_kitref(name, corner, sims):
     print(k.line())
     # the stimulus as designed (checked on the kit run): data changes about UI/2 from its
     # capturing edge, clock near 50 %
-    assert k.pin_margin_ps > 0.35 * k.ui_ps, k.line()
-    assert 0.45 < k.ck_duty < 0.55, k.line()
+    stim = eye.stimulus_problems(k)
+    assert not stim, f"the bench's stimulus at {corner} {rate:g} Gb/s: {'; '.join(stim)}\n kit  {k.line()}"
     bad = worse_than_kit(r, k)
     assert not bad, f"{name} @ {corner} {rate:g} Gb/s (claimed in {claim_path(name).name}) worse than " \
                     f"{KITREF}: {'; '.join(bad)}\n ours {r.line()}\n kit  {k.line()}"
@@ -208,6 +212,83 @@ def test_worse_than_kit_can_fail():
     shut = _synthetic()
     shut.bit_errors = 1
     assert worse_than_kit(shut, kit)
+
+
+# ------------------------------------------------------------ the gates at their limits (issue 32)
+STEP_PS = Decimal("0.1")       # EyeResult.line prints DDJ and DCD to 0.1 ps
+DUTY_STEP = Decimal("0.001")   # reports/eye.md prints the duty to 3 decimals
+
+
+def _kit_like():
+    """A synthetic result with the kit's kind of figures: DDJ ~5 ps, DCD r/f ~+10 ps, an open eye."""
+    r = _synthetic(fall_skew=5e-12)
+    return dataclasses.replace(r, ddj_ps=float(r.ddj_ps), dcd_rf_ps=float(r.dcd_rf_ps))
+
+
+def test_worse_than_kit_at_its_limits():
+    """DDJ and |DCD r/f| are compared with the kit's by 'not worse': equal passes, one printed
+    step (0.1 ps) worse fails naming that figure alone, one step better passes; |DCD| with
+    either sign of ours and of the kit's. Bit errors, extra crossings or a note: one fails."""
+    wrong = []
+    like = _kit_like()
+    for kit_sign in (1, -1):
+        kit = dataclasses.replace(like, dcd_rf_ps=kit_sign * abs(like.dcd_rf_ps))
+        assert kit.bit_errors == 0 and kit.ddj_ps > 1 and abs(kit.dcd_rf_ps) > 1, kit.line()
+        cases = []
+        past, same = edge_values(kit.ddj_ps, kit.ddj_ps, STEP_PS)
+        cases += [("DDJ", dict(ddj_ps=float(past)), True), ("DDJ", dict(ddj_ps=float(same)), False),
+                  ("DDJ", dict(ddj_ps=float(Decimal(repr(kit.ddj_ps)) - STEP_PS)), False)]
+        m = abs(kit.dcd_rf_ps)
+        past, same = edge_values(m, m, STEP_PS)
+        for sign in (1, -1):
+            cases += [("|DCD r/f|", dict(dcd_rf_ps=sign * float(past)), True),
+                      ("|DCD r/f|", dict(dcd_rf_ps=sign * float(same)), False),
+                      ("|DCD r/f|", dict(dcd_rf_ps=sign * float(Decimal(repr(m)) - STEP_PS)), False)]
+        for what, change, must_fail in cases:
+            ours = dataclasses.replace(kit, **change)
+            bad = worse_than_kit(ours, kit)
+            if len(bad) != int(must_fail) or not all(b.startswith(what + " ") for b in bad):
+                wrong.append(f"kit DDJ {kit.ddj_ps:.3f} DCD {kit.dcd_rf_ps:+.3f}, ours {change}: {bad or 'passed'}; "
+                             f"must {'fail on ' + what + ' alone' if must_fail else 'pass'}")
+    kit = like
+    for change in (dict(bit_errors=1), dict(extra_crossings=1), dict(note="CK pin toggled 3 times")):
+        if not worse_than_kit(dataclasses.replace(kit, **change), kit):
+            wrong.append(f"ours with {change} passed")
+    if worse_than_kit(dataclasses.replace(kit, ddj_ps=kit.ddj_ps + 20), dataclasses.replace(kit, bit_errors=1)):
+        wrong.append("ours open against a shut kit eye failed on DDJ")
+    assert not wrong, "\n".join(wrong)
+
+
+@pytest.mark.parametrize("name", SERMUX)
+def test_stimulus_checks_at_their_limits(name):
+    """eye.stimulus_problems at the UIs `name` claims: the D-CK pin margin one 0.1 ps step below
+    PIN_MARGIN_UI of a UI, or exactly at it, fails; one step above passes. The CK duty one
+    printed step (0.001) outside either end of DUTY_BAND, or exactly at it, fails; one step
+    inside passes. Each fails on its own line only."""
+    wrong = []
+    like = _kit_like()
+    for corner, rate in read_claim(name).items():
+        ui = 1e3 / rate
+        base = dataclasses.replace(like, rate_gbps=rate, ui_ps=ui, pin_margin_ps=ui / 2, ck_duty=0.5)
+        assert not eye.stimulus_problems(base), eye.stimulus_problems(base)
+        limits = [("D-CK", "pin_margin_ps", ui / 2, eye.PIN_MARGIN_UI * ui, STEP_PS)]
+        limits += [("CK", "ck_duty", 0.5, d, DUTY_STEP) for d in eye.DUTY_BAND]
+        for what, field, ref, edge, step in limits:
+            past, inside = edge_values(ref, edge, step)
+            for value, must_fail in ((past, True), (edge, True), (inside, False)):
+                bad = eye.stimulus_problems(dataclasses.replace(base, **{field: float(value)}))
+                if [b.split(" ")[0] for b in bad] != ([what] if must_fail else []):
+                    wrong.append(f"{corner} {rate:g} Gb/s {field} {float(value):.4f} (limit {edge:.4f}): "
+                                 f"{bad or 'passed'}; must {'fail on it alone' if must_fail else 'pass'}")
+    assert not wrong, "\n".join(wrong)
+
+
+def test_docstring_states_the_stimulus_limits():
+    """bench/eye.py's docstring states PIN_MARGIN_UI and DUTY_BAND (moving one alone fails here)."""
+    doc = " ".join(eye.__doc__.split())
+    want = (f"above PIN_MARGIN_UI = {eye.PIN_MARGIN_UI:g} UI, the duty strictly between "
+            f"{eye.DUTY_BAND[0]:g} and {eye.DUTY_BAND[1]:g}")
+    assert want in doc, f"bench/eye.py's docstring does not say {want!r}"
 
 
 def test_heavy_load_x2_beats_x1(sims):

@@ -6,6 +6,7 @@ the cell as drawn now (netlist digest), and a changed layout is caught."""
 from __future__ import annotations
 
 import math
+from decimal import Decimal
 
 import pytest
 
@@ -14,6 +15,8 @@ from flintmux.char.core import prepare
 from flintmux.layout.build import BUILD
 from flintmux.layout.library import get
 from flintmux.layout.template import ROOT
+
+from edges import edge_values
 
 CELL = "flintmux_dly2_1"
 TYP = "typ_1p20V_25C"
@@ -115,3 +118,30 @@ def test_changed_layout_makes_its_runs_stale(digests):
     _, runs = mc.read_toml(ROOT / mc.REPORT_TOML)
     bad = mc.stale_runs(runs, lambda n: changed if n == CELL else digests[n])
     assert len(bad) == 2 and all(b.startswith(CELL) for b in bad), bad
+
+
+# ------------------------------------------------------------ STABLE_FACTOR at its limit (issue 32)
+def test_stable_factor_bites_just_past_and_not_just_inside():
+    """mc.stable on the committed sigmas of CELL at typ: one sigma STABLE_FACTOR times the other
+    plus one step (0.01 in the ratio, as stable() prints it) is refused, naming the ratio; minus
+    one step passes; either of the two the larger."""
+    rows, _ = mc.read_toml(ROOT / mc.REPORT_TOML)
+    sigmas = [r["sigma_ps"] * 1e-12 for r in rows if r["cell"] == CELL and r["corner"] == TYP]
+    assert sigmas, f"{mc.REPORT_TOML} has no {CELL} typ rows"
+    past, inside = edge_values(1.0, mc.STABLE_FACTOR, Decimal("0.01"))
+    wrong = []
+    for sig in sigmas:
+        for ratio, must_fail in ((past, True), (inside, False)):
+            for a, b in ((sig, sig * float(ratio)), (sig * float(ratio), sig)):
+                why = mc.stable(a, b)
+                if (why is not None) != must_fail or (must_fail and f"x{float(ratio):.2f}" not in why):
+                    wrong.append(f"sigmas {a:.4g} s, {b:.4g} s (x{ratio}): {why or 'passed'}; "
+                                 f"must {'be refused' if must_fail else 'pass'}")
+    assert not wrong, "\n".join(wrong)
+
+
+def test_readme_states_the_stable_factor():
+    """The README states the factor the check applies (moving STABLE_FACTOR alone fails here)."""
+    text = " ".join((ROOT / "README.md").read_text().split())
+    want = f"sigmas within x{mc.STABLE_FACTOR:g} of each other"
+    assert want in text, f"README does not say {want!r}"

@@ -469,7 +469,8 @@ reports/mc.md and reports/mc.toml, which the datasheets read (regenerate them wi
 and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" MC_JOBS=4`
 (at d4f44db the full run took 78 min on one core, a serialiser's typ run 11-20 min of it).
 `make check` (tests/test_mc.py) runs 20 draws of flintmux_dly2_1 at two seeds and
-asserts non-zero sigmas within x2 of each other and of the committed run, a seed
+asserts non-zero sigmas within x2 of each other and of the committed run (`mc.STABLE_FACTOR`:
+a ratio 0.01 past it is refused, 0.01 inside passes), a seed
 reproduces its draws, and the nominal section (sigma 0) fails the check; each committed
 run carries the digest of the netlist it simulated, and the check fails on a cell whose
 layout has changed since (rerun `make mc MC_CELLS=<cell>`, then its datasheet).
@@ -509,7 +510,10 @@ behind a real kit inverter against their Liberty at the pin slew it produces, ou
 kit's), and where the characterization time goes (reports/char_speed.md).
 `make check` runs the eye bench on each serialiser at the rate its datasheet claims
 (cells/<name>/eye_claim.toml), typ and slow, beside the kit-built `kitref_sermux_ebufn`,
-and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py).
+and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py: equal
+to the kit's passes, 0.1 ps worse fails); each kit run also checks the stimulus at the pins
+(`bench/eye.py` stimulus_problems: D-CK margin above PIN_MARGIN_UI, CK duty inside DUTY_BAND),
+both limits shown failing one printed step past and passing one step inside.
 `python -m bench.peer_table` reads our Liberty and the kit's and writes
 reports/peer_table.md: area x delay of every mux and tri-state cell at its natural load
 (10 fF x drive, 100 ps slew) against the best kit cell of its family, typ and slow, with
