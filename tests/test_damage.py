@@ -1,8 +1,9 @@
 """CI proves its own checks (statement of work; issue 8): damaged copies of
 EVERY cell, made in build/damage/, each caught by the check meant for it.
 
-  spacing  a Metal1 gap closed one grid step below M1.b -> kit DRC (one batched run);
-           the same gap at exactly M1.b must pass it
+  spacing  a Metal1 gap closed one grid step below M1.b, and in another copy a GatPoly gap
+           one grid step below Gat.b -> kit DRC (one batched run), flagged on that layer's
+           rules only; in each copy the other layer's gap sits at exactly its rule and passes
   contact  the only Cont of a gate removed          -> kit LVS
   swap     two inputs' labels traded                -> extracted sim vs Verilog
 (LEF pin moved: tests/test_lef.py; Liberty delay halved: tests/test_liberty.py;
@@ -16,12 +17,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import record_damage
+from conftest import SPACING, record_damage, spacing_copy
 from flintmux.layout.build import BUILD
 from flintmux.verify.damage import remove_via, swap_labels
 from flintmux.errors import FlowError
 from flintmux.verify import biasdc
-from flintmux.verify.funcsim import functional_check
+from flintmux.verify.funcsim import CORNERS, functional_check
 from test_cells import held
 from flintmux.layout.library import CELLS
 from flintmux.verify.kit import extract, run_lvs
@@ -31,23 +32,36 @@ DMG = BUILD / "damage" / "matrix"
 CASES = Path(__file__).parent / "cases"
 
 
-def _m1b(spacing_drc, block: str) -> int:
-    return sum(k for key, k in spacing_drc.by_block.items() if key == f"{block}:M1.b")
+def _flagged(spacing_drc, block: str) -> dict[str, int]:
+    """{rule: violations} the damaged-copy DRC run found in copy `block`."""
+    return {key.split(":", 1)[1]: k for key, k in spacing_drc.by_block.items() if key.split(":", 1)[0] == block}
 
 
+@pytest.mark.parametrize("layer", SPACING)
 @pytest.mark.parametrize("name", NAMES)
-def test_spacing_cut_caught_by_drc(name, spacing_drc):
-    """A Metal1 gap closed one manufacturing grid step below M1.b (conftest's spacing_drc)."""
-    hits = _m1b(spacing_drc, f"{name}_dmg")
-    record_damage(name, "spacing", "DRC M1.b" if hits else "MISSED")
-    assert hits, f"DRC missed the Metal1 gap one grid step below M1.b in {name}: {spacing_drc.by_block}"
+def test_spacing_cut_caught_by_drc(name, layer, spacing_drc):
+    """A `layer` gap closed one manufacturing grid step below its space rule (conftest's
+    spacing_drc): flagged, and on that layer's rules only (the other layer's gap in the same
+    copy sits at exactly its rule: one layer fails while the others pass)."""
+    rule = SPACING[layer][0]
+    got = _flagged(spacing_drc, spacing_copy(name, layer))
+    own = rule.split(".")[0] + "."
+    record_damage(name, f"space-{rule.split('.')[0]}", f"DRC {rule}" if got.get(rule) else "MISSED")
+    assert got.get(rule), f"DRC missed the {layer} gap one grid step below {rule} in {name}: {got}"
+    assert all(r.startswith(own) for r in got), \
+        f"{name}: the copy with only a {layer} gap below {rule} broke other layers' rules too: {got}"
 
 
+@pytest.mark.parametrize("layer", SPACING)
 @pytest.mark.parametrize("name", NAMES)
-def test_spacing_at_the_rule_passes_drc(name, spacing_drc):
-    """The same gap closed to exactly M1.b (one grid step less): not flagged M1.b."""
-    assert not _m1b(spacing_drc, f"{name}_atrule"), \
-        f"DRC flagged M1.b in {name} with a Metal1 gap at exactly M1.b: {spacing_drc.by_block}"
+def test_spacing_at_the_rule_passes_drc(name, layer, spacing_drc):
+    """The same `layer` gap closed to exactly its rule (one grid step less), in every other
+    copy: not flagged."""
+    rule = SPACING[layer][0]
+    for other in SPACING:
+        if other != layer:
+            got = _flagged(spacing_drc, spacing_copy(name, other))
+            assert rule not in got, f"DRC flagged {rule} in {name} with a {layer} gap at exactly {rule}: {got}"
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -100,6 +114,44 @@ def test_inputs_swapped_caught_by_sim(name, gds):
         caught = True
     record_damage(name, what, "SIM" if caught else "MISSED")
     assert caught, f"extracted sim passed {name} with {what}"
+
+
+# A resistive bridge from the output to VSS (a classic defect: a conducting residue between two
+# wires) that only the slow corner sees: the output's pull-up holds a 1 above HI_FRAC of VDD
+# against it at typ but not at slow (ss models, 1.08 V, 125 C: a weaker PMOS). flintmux_dly2_1
+# at 13 kohm, the middle of the bridges this test's run passes at typ and fails at slow (11 ..
+# 16 kohm tried; 10 kohm fails typ too, 20 kohm passes both): its 1 samples at 0.837 VDD at
+# typ and 0.754 VDD at slow.
+BRIDGED, BRIDGE_OHM = "flintmux_dly2_1", 13e3
+
+
+def test_slow_only_damage_caught_at_slow(gds):
+    """Issue 32: each planted damage above is judged at typ; this one breaks the slow corner
+    alone, so a functional check that ignored slow (or simulated it at typ) would pass it.
+    Every corner of funcsim.CORNERS is run: typ must pass, slow must fail, and its message
+    name the corner."""
+    spec = CELLS[BRIDGED]
+    work = DMG / "bridge"
+    net = extract(BRIDGED, gds[BRIDGED], work / "ext")
+    text = net.read_text()
+    end = text.lower().rindex(".ends")
+    out = spec.outputs[0]
+    bad = work / f"{BRIDGED}_bridged.spice"
+    bad.write_text(text[:end] + f"Rbridge {out} VSS {BRIDGE_OHM:g}\n" + text[end:])
+    failed = {}
+    for corner in CORNERS:
+        res = functional_check(cell=BRIDGED, spice_path=bad, verilog_path=spec.verilog, inputs=list(spec.inputs),
+                               outputs=list(spec.outputs), corner=corner, workdir=work / corner)
+        if not res.ok:
+            failed[corner] = res
+    record_damage(BRIDGED, "bridge", "SIM slow" if list(failed) == ["slow"] else "MISSED")
+    assert list(failed) == ["slow"], (f"{BRIDGED} with {out} bridged to VSS by {BRIDGE_OHM:g} ohm failed at "
+                                      f"{sorted(failed) or 'no corner'}; must fail at slow alone:\n"
+                                      + "\n".join(r.table() for r in failed.values()))
+    res = failed["slow"]
+    assert res.message.startswith(f"{BRIDGED} @ slow:") and "mismatch" in res.message, res.message
+    mism = {(vo[out], so[out]) for _, vo, so in res.rows if vo != so}
+    assert mism == {("1", "x")}, f"the bridge must leave only the 1s short of HI_FRAC:\n{res.table()}"
 
 
 def test_cdl_width_change_named_by_lvs(gds):

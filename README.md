@@ -141,7 +141,9 @@ records its cell's generator and why.
   Shown to bite at the rule (`tests/test_damage.py`, one batched run of damaged copies):
   each cell's copy with a Metal1 gap closed one manufacturing grid step (the kit's grid, from
   c4m's technology) below M1.b (`layout/tech.py` RULES) is flagged M1.b, and its copy with the
-  same gap at exactly M1.b is not.
+  same gap at exactly M1.b is not; likewise a GatPoly gap against Gat.b (kept Gat.d from
+  Activ). Each copy breaks one layer and holds the other at exactly its rule, and is flagged
+  on the broken layer's rules only.
 - LVS: the kit's KLayout deck, against the hand CDL (never one derived from layout);
   the verdict is parsed from a fresh run directory each time.
 - Extraction: Magic (`extract all`, `ext2spice cthresh 0`), because it is fast
@@ -150,7 +152,11 @@ records its cell's generator and why.
   than schematic, as expected). klayout-pex needs Python 3.12 and a second venv.
 - Simulation: one ngspice process per cell and corner: typ = `mos_tt`, 1.20 V,
   25 C; slow = `mos_ss`, 1.08 V, 125 C. Tri-state outputs are judged Z when a copy
-  with a weak pull-up and a copy with a weak pull-down disagree.
+  with a weak pull-up and a copy with a weak pull-down disagree; a 1 needs both copies above
+  0.8 VDD, a 0 both below 0.2 VDD (`verify/funcsim.py` HI_FRAC, LO_FRAC: each level shown to
+  bite 1 mV past it and not 1 mV inside, for each copy, at both corners). A damage that only
+  the slow corner sees (flintmux_dly2_1's output bridged to VSS by a resistor its pull-up beats
+  at typ but not at slow) passes typ and fails slow, named at slow (`tests/test_damage.py`).
 
 ## Checks that cannot be fooled (issue 14)
 
@@ -182,7 +188,9 @@ and the other case files), never in a committed file:
   whose XOR on Activ/GatPoly/Metal1 is below 0.25 of its own area on those layers (ours sit at
   0.42 .. 0.87: each cell's closest kit cell in `reports/xor.md`, written by `python -m
   flintmux.verify.xor --write`, which the test requires to equal the XOR it computes; kit
-  mux2_1 with a 0.01 x 0.44 um sliver at 0.0002).
+  mux2_1 with a 0.01 x 0.44 um sliver at 0.0002). At the limit: kit einvn_2 with a rectangle
+  added on one of the three layers is flagged one printed step (0.0001) below it and passes
+  one step above, on each layer.
 - Every external tool call goes through `flintmux/tools.py`: a per-step timeout (`TIMEOUTS`;
   `FLINTMUX_TIMEOUT=<s>` overrides them all), output in a log, and on a hang the tool's process
   group killed and one line `<cell>: <step>: <tool> did not finish within N s (killed); see <log>`.
@@ -251,7 +259,9 @@ into the functional check, the characterization and the Liberty re-simulation, s
 pins sit at the DC levels the real bias cell gives at that control. The per-corner Liberty
 is at the nominal point; `cells/flintmux_dlyt_1/*_vctrl_{min,max}.lib` hold the others.
 `python -m flintmux.verify.biasdc --commit` measures the delay-versus-control curve and the
-bias cell's DC figures into cells/<name>/figures.toml (the datasheets quote them, tests re-measure them);
+bias cell's DC figures into cells/<name>/figures.toml (the datasheets quote them, tests re-measure them
+within `biasdc.TOL_MV` for voltages and `TOL_REL` for currents and delays; every committed value set
+one printed step past either limit, above or below, is named alone, one step inside passes);
 `python -m bench.tunable_report --report reports/tunable.md`. In the tx4 block the bias cell's
 control is the block port `vctrl` and its outputs feed the tunable cell.
 
@@ -268,7 +278,10 @@ characterization, funcsim and the tx4 block never see them. Checks: `tests/test_
 (kit DRC in a tap / slice / slice / tap column, two columns side by side; kit LVS; device-less
 slices by `verify/slices.empty_lvs`, because the kit deck extracts no circuit from them;
 XOR; DC figures from `python -m flintmux.verify.slicebench --commit` into
-`reports/slices.toml`) and `tests/test_padstack.py` (`python -m flintmux.block.padstack`:
+`reports/slices.toml`: the tie outputs within `slicebench.TIE_MARGIN` of VDD of their rails, the
+decap and swing-reference tables equal to a fresh measurement within `DECAP_TOLERANCE`, each
+value shown named one printed step past its limit, on both sides, and passing one step inside)
+and `tests/test_padstack.py` (`python -m flintmux.block.padstack`:
 every slice type abutting beside a kit `sg13g2_IOPadOut16mA`, DRC zero at the template
 width and at a 90 um IO LEF width, column LVS against the assembled hand CDLs).
 
@@ -470,7 +483,8 @@ reports/mc.md and reports/mc.toml, which the datasheets read (regenerate them wi
 and merged, e.g. after a redesign: `make mc MC_CELLS="flintmux_sermux_1 flintmux_sermux_2" MC_JOBS=4`
 (at d4f44db the full run took 78 min on one core, a serialiser's typ run 11-20 min of it).
 `make check` (tests/test_mc.py) runs 20 draws of flintmux_dly2_1 at two seeds and
-asserts non-zero sigmas within x2 of each other and of the committed run, a seed
+asserts non-zero sigmas within x2 of each other and of the committed run (`mc.STABLE_FACTOR`:
+a ratio 0.01 past it is refused, 0.01 inside passes), a seed
 reproduces its draws, and the nominal section (sigma 0) fails the check; each committed
 run carries the digest of the netlist it simulated, and the check fails on a cell whose
 layout has changed since (rerun `make mc MC_CELLS=<cell>`, then its datasheet).
@@ -510,7 +524,10 @@ behind a real kit inverter against their Liberty at the pin slew it produces, ou
 kit's), and where the characterization time goes (reports/char_speed.md).
 `make check` runs the eye bench on each serialiser at the rate its datasheet claims
 (cells/<name>/eye_claim.toml), typ and slow, beside the kit-built `kitref_sermux_ebufn`,
-and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py).
+and fails where ours is worse on bit errors, DDJ or |DCD rise/fall| (tests/test_eye.py: equal
+to the kit's passes, 0.1 ps worse fails); each kit run also checks the stimulus at the pins
+(`bench/eye.py` stimulus_problems: D-CK margin above PIN_MARGIN_UI, CK duty inside DUTY_BAND),
+both limits shown failing one printed step past and passing one step inside.
 `python -m bench.peer_table` reads our Liberty and the kit's and writes
 reports/peer_table.md: area x delay of every mux and tri-state cell at its natural load
 (10 fF x drive, 100 ps slew) against the best kit cell of its family, typ and slow, with
