@@ -12,69 +12,69 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 
 | cell | corner | mode | samples | seed | seconds |
 |---|---|---|---|---|---|
-| flintmux_mux2ti_1 | typ | process+mismatch | 300 | 16 | 118 |
-| flintmux_mux2ti_2 | typ | process+mismatch | 300 | 16 | 91 |
-| flintmux_mux2ti_4 | typ | process+mismatch | 300 | 16 | 103 |
-| flintmux_mux2tg_1 | typ | process+mismatch | 300 | 16 | 113 |
-| flintmux_mux2tg_2 | typ | process+mismatch | 300 | 16 | 132 |
-| flintmux_mux2tg_4 | typ | process+mismatch | 300 | 16 | 173 |
-| flintmux_sermux_1 | typ | process+mismatch | 300 | 16 | 549 |
-| flintmux_sermux_2 | typ | process+mismatch | 300 | 16 | 525 |
-| flintmux_dly2_1 | typ | process+mismatch | 300 | 16 | 25 |
-| flintmux_dly4_1 | typ | process+mismatch | 300 | 16 | 48 |
+| flintmux_mux2ti_1 | typ | process+mismatch | 300 | 16 | 95 |
+| flintmux_mux2ti_2 | typ | process+mismatch | 300 | 16 | 106 |
+| flintmux_mux2ti_4 | typ | process+mismatch | 300 | 16 | 127 |
+| flintmux_mux2tg_1 | typ | process+mismatch | 300 | 16 | 112 |
+| flintmux_mux2tg_2 | typ | process+mismatch | 300 | 16 | 114 |
+| flintmux_mux2tg_4 | typ | process+mismatch | 300 | 16 | 141 |
+| flintmux_sermux_1 | typ | process+mismatch | 300 | 16 | 623 |
+| flintmux_sermux_2 | typ | process+mismatch | 300 | 16 | 596 |
+| flintmux_dly2_1 | typ | process+mismatch | 300 | 16 | 30 |
+| flintmux_dly4_1 | typ | process+mismatch | 300 | 16 | 45 |
 | flintmux_dly8_1 | typ | process+mismatch | 300 | 16 | 97 |
-| flintmux_mux2ti_1 | slow | mismatch | 200 | 16 | 52 |
-| flintmux_mux2ti_2 | slow | mismatch | 200 | 16 | 56 |
-| flintmux_mux2ti_4 | slow | mismatch | 200 | 16 | 67 |
-| flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 70 |
-| flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 80 |
-| flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 103 |
-| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 332 |
-| flintmux_sermux_2 | slow | mismatch | 200 | 16 | 316 |
-| flintmux_dly2_1 | slow | mismatch | 200 | 16 | 17 |
-| flintmux_dly4_1 | slow | mismatch | 200 | 16 | 30 |
-| flintmux_dly8_1 | slow | mismatch | 200 | 16 | 60 |
+| flintmux_mux2ti_1 | slow | mismatch | 200 | 16 | 63 |
+| flintmux_mux2ti_2 | slow | mismatch | 200 | 16 | 63 |
+| flintmux_mux2ti_4 | slow | mismatch | 200 | 16 | 80 |
+| flintmux_mux2tg_1 | slow | mismatch | 200 | 16 | 73 |
+| flintmux_mux2tg_2 | slow | mismatch | 200 | 16 | 74 |
+| flintmux_mux2tg_4 | slow | mismatch | 200 | 16 | 87 |
+| flintmux_sermux_1 | slow | mismatch | 200 | 16 | 414 |
+| flintmux_sermux_2 | slow | mismatch | 200 | 16 | 354 |
+| flintmux_dly2_1 | slow | mismatch | 200 | 16 | 20 |
+| flintmux_dly4_1 | slow | mismatch | 200 | 16 | 32 |
+| flintmux_dly8_1 | slow | mismatch | 200 | 16 | 66 |
 
 ## typ (typ_1p20V_25C, process+mismatch)
 
 | cell | arc | edge | load fF | nominal ps | mean ps | sigma ps | 3-sigma ps | sigma / mean | min ps | max ps | N |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 148.6 | 149.3 | 11.23 | 33.7 | 7.5 % | 124.9 | 182.1 | 300 |
-| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 163.1 | 163.8 | 9.83 | 29.5 | 6.0 % | 138.4 | 195.0 | 300 |
-| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 147.3 | 148.1 | 11.01 | 33.0 | 7.4 % | 120.0 | 179.7 | 300 |
-| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 165.8 | 166.6 | 9.96 | 29.9 | 6.0 % | 138.0 | 194.4 | 300 |
-| flintmux_mux2ti_1 | S -> X | rise | 10 | 131.6 | 132.1 | 8.87 | 26.6 | 6.7 % | 109.3 | 156.8 | 300 |
-| flintmux_mux2ti_1 | S -> X | fall | 10 | 140.6 | 141.3 | 9.92 | 29.8 | 7.0 % | 118.0 | 170.2 | 300 |
-| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 173.6 | 174.8 | 13.94 | 41.8 | 8.0 % | 141.6 | 226.8 | 300 |
-| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 198.3 | 199.3 | 11.76 | 35.3 | 5.9 % | 166.3 | 239.8 | 300 |
-| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 172.0 | 172.9 | 13.12 | 39.4 | 7.6 % | 142.1 | 217.7 | 300 |
-| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 201.2 | 202.0 | 11.92 | 35.8 | 5.9 % | 168.3 | 250.3 | 300 |
-| flintmux_mux2ti_2 | S -> X | rise | 20 | 158.0 | 158.7 | 10.84 | 32.5 | 6.8 % | 131.8 | 198.4 | 300 |
-| flintmux_mux2ti_2 | S -> X | fall | 20 | 173.9 | 175.2 | 12.15 | 36.4 | 6.9 % | 145.2 | 216.6 | 300 |
-| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 223.3 | 225.8 | 19.48 | 58.4 | 8.6 % | 183.9 | 306.7 | 300 |
-| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 267.9 | 269.7 | 17.15 | 51.4 | 6.4 % | 229.1 | 324.1 | 300 |
-| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 221.7 | 224.4 | 19.18 | 57.5 | 8.5 % | 182.9 | 296.2 | 300 |
-| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 270.9 | 272.5 | 17.14 | 51.4 | 6.3 % | 233.8 | 329.7 | 300 |
-| flintmux_mux2ti_4 | S -> X | rise | 40 | 208.4 | 210.9 | 16.83 | 50.5 | 8.0 % | 173.6 | 279.1 | 300 |
-| flintmux_mux2ti_4 | S -> X | fall | 40 | 243.8 | 245.7 | 16.66 | 50.0 | 6.8 % | 205.8 | 299.7 | 300 |
-| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 146.9 | 146.9 | 9.98 | 29.9 | 6.8 % | 121.7 | 181.3 | 300 |
-| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 144.9 | 145.0 | 10.17 | 30.5 | 7.0 % | 120.1 | 180.9 | 300 |
-| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 150.8 | 150.8 | 9.99 | 30.0 | 6.6 % | 124.7 | 187.2 | 300 |
-| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 141.9 | 142.0 | 10.04 | 30.1 | 7.1 % | 117.9 | 179.2 | 300 |
-| flintmux_mux2tg_1 | S -> X | rise | 10 | 163.9 | 164.1 | 9.98 | 29.9 | 6.1 % | 137.3 | 195.6 | 300 |
-| flintmux_mux2tg_1 | S -> X | fall | 10 | 164.5 | 164.6 | 10.15 | 30.4 | 6.2 % | 139.8 | 200.6 | 300 |
-| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 162.5 | 163.2 | 11.90 | 35.7 | 7.3 % | 131.6 | 199.5 | 300 |
-| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 163.4 | 164.4 | 11.85 | 35.5 | 7.2 % | 133.8 | 198.4 | 300 |
-| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 166.8 | 167.4 | 11.93 | 35.8 | 7.1 % | 135.9 | 200.5 | 300 |
-| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 160.4 | 161.2 | 11.64 | 34.9 | 7.2 % | 131.7 | 193.6 | 300 |
-| flintmux_mux2tg_2 | S -> X | rise | 20 | 176.3 | 177.0 | 11.79 | 35.4 | 6.7 % | 147.7 | 209.7 | 300 |
-| flintmux_mux2tg_2 | S -> X | fall | 20 | 180.6 | 181.7 | 11.71 | 35.1 | 6.4 % | 149.5 | 216.0 | 300 |
-| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 175.0 | 176.2 | 13.34 | 40.0 | 7.6 % | 141.1 | 222.2 | 300 |
-| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 179.0 | 180.7 | 13.89 | 41.7 | 7.7 % | 148.1 | 234.9 | 300 |
-| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 178.7 | 179.8 | 13.50 | 40.5 | 7.5 % | 145.1 | 226.6 | 300 |
-| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 174.7 | 176.4 | 13.59 | 40.8 | 7.7 % | 144.8 | 228.9 | 300 |
-| flintmux_mux2tg_4 | S -> X | rise | 40 | 186.8 | 188.3 | 13.23 | 39.7 | 7.0 % | 154.2 | 234.7 | 300 |
-| flintmux_mux2tg_4 | S -> X | fall | 40 | 192.5 | 194.1 | 13.28 | 39.8 | 6.8 % | 164.7 | 244.6 | 300 |
+| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 145.1 | 145.9 | 11.04 | 33.1 | 7.6 % | 122.3 | 178.3 | 300 |
+| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 160.5 | 161.3 | 9.69 | 29.1 | 6.0 % | 136.3 | 192.2 | 300 |
+| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 143.5 | 144.3 | 10.81 | 32.4 | 7.5 % | 116.8 | 175.4 | 300 |
+| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 163.2 | 164.0 | 9.80 | 29.4 | 6.0 % | 136.0 | 191.4 | 300 |
+| flintmux_mux2ti_1 | S -> X | rise | 10 | 127.3 | 127.8 | 8.61 | 25.8 | 6.7 % | 105.7 | 151.7 | 300 |
+| flintmux_mux2ti_1 | S -> X | fall | 10 | 137.8 | 138.4 | 9.60 | 28.8 | 6.9 % | 115.7 | 166.7 | 300 |
+| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 170.1 | 171.4 | 13.72 | 41.2 | 8.0 % | 139.4 | 222.7 | 300 |
+| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 195.8 | 196.8 | 11.64 | 34.9 | 5.9 % | 164.2 | 237.0 | 300 |
+| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 168.4 | 169.2 | 12.91 | 38.7 | 7.6 % | 139.1 | 213.2 | 300 |
+| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 198.7 | 199.4 | 11.79 | 35.4 | 5.9 % | 166.0 | 247.4 | 300 |
+| flintmux_mux2ti_2 | S -> X | rise | 20 | 153.6 | 154.3 | 10.62 | 31.9 | 6.9 % | 128.3 | 192.9 | 300 |
+| flintmux_mux2ti_2 | S -> X | fall | 20 | 171.1 | 172.3 | 11.88 | 35.6 | 6.9 % | 142.8 | 213.0 | 300 |
+| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 219.9 | 222.4 | 19.26 | 57.8 | 8.7 % | 181.6 | 302.8 | 300 |
+| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 265.4 | 267.2 | 17.02 | 51.1 | 6.4 % | 227.0 | 320.9 | 300 |
+| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 218.1 | 220.8 | 18.97 | 56.9 | 8.6 % | 180.1 | 292.5 | 300 |
+| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 268.3 | 269.9 | 17.01 | 51.0 | 6.3 % | 231.5 | 326.5 | 300 |
+| flintmux_mux2ti_4 | S -> X | rise | 40 | 204.1 | 206.6 | 16.62 | 49.9 | 8.0 % | 169.9 | 273.9 | 300 |
+| flintmux_mux2ti_4 | S -> X | fall | 40 | 241.1 | 242.9 | 16.43 | 49.3 | 6.8 % | 203.5 | 296.0 | 300 |
+| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 138.3 | 138.3 | 8.84 | 26.5 | 6.4 % | 116.0 | 168.5 | 300 |
+| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 134.8 | 135.0 | 9.63 | 28.9 | 7.1 % | 111.3 | 168.9 | 300 |
+| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 142.1 | 142.1 | 8.88 | 26.6 | 6.3 % | 118.1 | 174.1 | 300 |
+| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 132.3 | 132.4 | 9.48 | 28.4 | 7.2 % | 109.6 | 167.5 | 300 |
+| flintmux_mux2tg_1 | S -> X | rise | 10 | 163.7 | 163.9 | 10.02 | 30.1 | 6.1 % | 137.2 | 195.4 | 300 |
+| flintmux_mux2tg_1 | S -> X | fall | 10 | 164.7 | 164.8 | 10.13 | 30.4 | 6.1 % | 140.0 | 200.9 | 300 |
+| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 152.8 | 153.4 | 10.55 | 31.7 | 6.9 % | 124.4 | 185.9 | 300 |
+| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 152.4 | 153.4 | 11.17 | 33.5 | 7.3 % | 125.0 | 184.8 | 300 |
+| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 157.0 | 157.6 | 10.65 | 31.9 | 6.8 % | 129.4 | 187.5 | 300 |
+| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 150.1 | 150.9 | 10.94 | 32.8 | 7.2 % | 123.5 | 181.9 | 300 |
+| flintmux_mux2tg_2 | S -> X | rise | 20 | 176.1 | 176.8 | 11.84 | 35.5 | 6.7 % | 147.4 | 209.7 | 300 |
+| flintmux_mux2tg_2 | S -> X | fall | 20 | 180.9 | 182.0 | 11.69 | 35.1 | 6.4 % | 149.7 | 216.2 | 300 |
+| flintmux_mux2tg_4 | A0 -> X | rise | 40 | 166.5 | 167.7 | 12.16 | 36.5 | 7.3 % | 135.7 | 209.4 | 300 |
+| flintmux_mux2tg_4 | A0 -> X | fall | 40 | 169.1 | 170.8 | 13.19 | 39.6 | 7.7 % | 140.0 | 222.7 | 300 |
+| flintmux_mux2tg_4 | A1 -> X | rise | 40 | 169.7 | 170.7 | 12.27 | 36.8 | 7.2 % | 139.2 | 213.5 | 300 |
+| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 164.8 | 166.6 | 12.89 | 38.7 | 7.7 % | 136.7 | 216.5 | 300 |
+| flintmux_mux2tg_4 | S -> X | rise | 40 | 186.4 | 188.0 | 13.26 | 39.8 | 7.1 % | 153.7 | 234.5 | 300 |
+| flintmux_mux2tg_4 | S -> X | fall | 40 | 192.7 | 194.3 | 13.24 | 39.7 | 6.8 % | 165.0 | 244.7 | 300 |
 | flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 246.5 | 248.9 | 19.10 | 57.3 | 7.7 % | 203.3 | 305.4 | 300 |
 | flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 242.7 | 244.9 | 16.31 | 48.9 | 6.7 % | 205.1 | 296.1 | 300 |
 | flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 239.0 | 241.4 | 15.21 | 45.6 | 6.3 % | 202.4 | 287.6 | 300 |
@@ -89,51 +89,51 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -4.9 | -5.5 | 3.42 | 10.3 | - | -13.3 | 5.9 | 300 |
 | flintmux_dly2_1 | A -> X | rise | 10 | 314.6 | 315.0 | 16.13 | 48.4 | 5.1 % | 271.6 | 377.3 | 300 |
 | flintmux_dly2_1 | A -> X | fall | 10 | 433.8 | 434.6 | 22.05 | 66.2 | 5.1 % | 382.3 | 509.2 | 300 |
-| flintmux_dly4_1 | A -> X | rise | 10 | 798.8 | 797.8 | 31.05 | 93.1 | 3.9 % | 715.1 | 924.7 | 300 |
-| flintmux_dly4_1 | A -> X | fall | 10 | 720.5 | 719.9 | 33.85 | 101.6 | 4.7 % | 639.8 | 851.4 | 300 |
-| flintmux_dly8_1 | A -> X | rise | 10 | 1049.7 | 1057.8 | 46.93 | 140.8 | 4.4 % | 945.1 | 1195.1 | 300 |
-| flintmux_dly8_1 | A -> X | fall | 10 | 1036.9 | 1043.5 | 47.95 | 143.8 | 4.6 % | 923.8 | 1203.5 | 300 |
+| flintmux_dly4_1 | A -> X | rise | 10 | 797.7 | 796.6 | 30.92 | 92.8 | 3.9 % | 714.2 | 922.5 | 300 |
+| flintmux_dly4_1 | A -> X | fall | 10 | 720.2 | 719.6 | 33.87 | 101.6 | 4.7 % | 639.5 | 850.9 | 300 |
+| flintmux_dly8_1 | A -> X | rise | 10 | 1048.0 | 1056.0 | 46.78 | 140.3 | 4.4 % | 943.6 | 1193.0 | 300 |
+| flintmux_dly8_1 | A -> X | fall | 10 | 1036.2 | 1042.9 | 47.85 | 143.6 | 4.6 % | 923.4 | 1202.5 | 300 |
 
 ## slow (slow_1p08V_125C, mismatch)
 
 | cell | arc | edge | load fF | nominal ps | mean ps | sigma ps | 3-sigma ps | sigma / mean | min ps | max ps | N |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 224.5 | 224.9 | 4.92 | 14.7 | 2.2 % | 213.6 | 237.7 | 200 |
-| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 244.7 | 244.8 | 4.39 | 13.2 | 1.8 % | 230.7 | 261.7 | 200 |
-| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 221.9 | 222.3 | 4.86 | 14.6 | 2.2 % | 209.7 | 234.7 | 200 |
-| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 249.6 | 250.4 | 4.67 | 14.0 | 1.9 % | 239.8 | 263.3 | 200 |
-| flintmux_mux2ti_1 | S -> X | rise | 10 | 193.2 | 193.7 | 4.16 | 12.5 | 2.1 % | 183.3 | 205.3 | 200 |
-| flintmux_mux2ti_1 | S -> X | fall | 10 | 207.9 | 208.1 | 4.07 | 12.2 | 2.0 % | 198.2 | 224.3 | 200 |
-| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 264.2 | 265.6 | 6.12 | 18.4 | 2.3 % | 250.0 | 285.3 | 200 |
-| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 298.0 | 297.8 | 4.94 | 14.8 | 1.7 % | 284.7 | 311.3 | 200 |
-| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 261.5 | 262.1 | 6.11 | 18.3 | 2.3 % | 247.6 | 280.2 | 200 |
-| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 302.9 | 302.9 | 5.25 | 15.8 | 1.7 % | 289.0 | 317.5 | 200 |
-| flintmux_mux2ti_2 | S -> X | rise | 20 | 234.0 | 234.4 | 5.57 | 16.7 | 2.4 % | 222.8 | 253.6 | 200 |
-| flintmux_mux2ti_2 | S -> X | fall | 20 | 258.2 | 258.2 | 4.24 | 12.7 | 1.6 % | 244.2 | 270.6 | 200 |
-| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 344.8 | 345.7 | 7.88 | 23.7 | 2.3 % | 326.1 | 366.9 | 200 |
-| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 404.3 | 403.9 | 6.27 | 18.8 | 1.6 % | 390.3 | 420.7 | 200 |
-| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 342.0 | 342.6 | 7.75 | 23.2 | 2.3 % | 322.3 | 362.0 | 200 |
-| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 409.4 | 409.2 | 7.27 | 21.8 | 1.8 % | 392.9 | 427.8 | 200 |
-| flintmux_mux2ti_4 | S -> X | rise | 40 | 314.8 | 315.6 | 7.40 | 22.2 | 2.3 % | 295.7 | 337.5 | 200 |
-| flintmux_mux2ti_4 | S -> X | fall | 40 | 363.8 | 363.3 | 5.72 | 17.2 | 1.6 % | 351.2 | 378.7 | 200 |
-| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 212.5 | 212.4 | 4.13 | 12.4 | 1.9 % | 200.0 | 224.9 | 200 |
-| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 208.3 | 208.7 | 4.12 | 12.4 | 2.0 % | 197.6 | 219.3 | 200 |
-| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 218.9 | 218.8 | 4.13 | 12.4 | 1.9 % | 207.0 | 229.6 | 200 |
-| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 202.3 | 202.8 | 4.17 | 12.5 | 2.1 % | 189.5 | 214.1 | 200 |
-| flintmux_mux2tg_1 | S -> X | rise | 10 | 248.3 | 248.5 | 4.21 | 12.6 | 1.7 % | 236.5 | 260.4 | 200 |
-| flintmux_mux2tg_1 | S -> X | fall | 10 | 249.9 | 250.0 | 4.24 | 12.7 | 1.7 % | 237.7 | 258.9 | 200 |
-| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 234.5 | 235.0 | 4.45 | 13.4 | 1.9 % | 223.9 | 246.3 | 200 |
-| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 234.1 | 234.4 | 4.02 | 12.1 | 1.7 % | 224.4 | 245.5 | 200 |
-| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 241.4 | 242.0 | 4.81 | 14.4 | 2.0 % | 230.7 | 255.8 | 200 |
-| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 228.1 | 228.3 | 4.04 | 12.1 | 1.8 % | 217.5 | 244.6 | 200 |
+| flintmux_mux2ti_1 | A0 -> X | rise | 10 | 222.3 | 222.7 | 4.89 | 14.7 | 2.2 % | 211.5 | 235.3 | 200 |
+| flintmux_mux2ti_1 | A0 -> X | fall | 10 | 243.0 | 243.2 | 4.37 | 13.1 | 1.8 % | 229.3 | 260.0 | 200 |
+| flintmux_mux2ti_1 | A1 -> X | rise | 10 | 219.5 | 219.9 | 4.81 | 14.4 | 2.2 % | 207.3 | 232.1 | 200 |
+| flintmux_mux2ti_1 | A1 -> X | fall | 10 | 247.8 | 248.8 | 4.65 | 13.9 | 1.9 % | 238.3 | 261.7 | 200 |
+| flintmux_mux2ti_1 | S -> X | rise | 10 | 192.7 | 193.1 | 4.14 | 12.4 | 2.1 % | 182.7 | 204.7 | 200 |
+| flintmux_mux2ti_1 | S -> X | fall | 10 | 207.5 | 207.7 | 4.05 | 12.2 | 2.0 % | 197.8 | 223.9 | 200 |
+| flintmux_mux2ti_2 | A0 -> X | rise | 20 | 262.0 | 263.3 | 6.10 | 18.3 | 2.3 % | 247.8 | 282.7 | 200 |
+| flintmux_mux2ti_2 | A0 -> X | fall | 20 | 296.5 | 296.3 | 4.89 | 14.7 | 1.7 % | 283.2 | 309.4 | 200 |
+| flintmux_mux2ti_2 | A1 -> X | rise | 20 | 259.0 | 259.6 | 6.08 | 18.2 | 2.3 % | 245.1 | 277.8 | 200 |
+| flintmux_mux2ti_2 | A1 -> X | fall | 20 | 301.4 | 301.3 | 5.22 | 15.7 | 1.7 % | 287.5 | 315.8 | 200 |
+| flintmux_mux2ti_2 | S -> X | rise | 20 | 233.4 | 233.9 | 5.55 | 16.6 | 2.4 % | 222.3 | 253.0 | 200 |
+| flintmux_mux2ti_2 | S -> X | fall | 20 | 257.9 | 257.8 | 4.23 | 12.7 | 1.6 % | 243.9 | 270.1 | 200 |
+| flintmux_mux2ti_4 | A0 -> X | rise | 40 | 342.3 | 343.3 | 7.88 | 23.6 | 2.3 % | 323.7 | 364.6 | 200 |
+| flintmux_mux2ti_4 | A0 -> X | fall | 40 | 402.7 | 402.3 | 6.25 | 18.7 | 1.6 % | 388.8 | 418.9 | 200 |
+| flintmux_mux2ti_4 | A1 -> X | rise | 40 | 339.3 | 340.0 | 7.71 | 23.1 | 2.3 % | 319.5 | 359.4 | 200 |
+| flintmux_mux2ti_4 | A1 -> X | fall | 40 | 407.8 | 407.6 | 7.24 | 21.7 | 1.8 % | 391.1 | 426.0 | 200 |
+| flintmux_mux2ti_4 | S -> X | rise | 40 | 314.2 | 315.1 | 7.38 | 22.1 | 2.3 % | 295.1 | 336.9 | 200 |
+| flintmux_mux2ti_4 | S -> X | fall | 40 | 363.5 | 362.9 | 5.71 | 17.1 | 1.6 % | 350.9 | 378.3 | 200 |
+| flintmux_mux2tg_1 | A0 -> X | rise | 10 | 210.9 | 210.8 | 4.08 | 12.2 | 1.9 % | 198.5 | 223.1 | 200 |
+| flintmux_mux2tg_1 | A0 -> X | fall | 10 | 206.6 | 206.9 | 4.09 | 12.3 | 2.0 % | 196.0 | 217.5 | 200 |
+| flintmux_mux2tg_1 | A1 -> X | rise | 10 | 218.1 | 218.0 | 4.10 | 12.3 | 1.9 % | 206.3 | 228.7 | 200 |
+| flintmux_mux2tg_1 | A1 -> X | fall | 10 | 201.5 | 202.0 | 4.16 | 12.5 | 2.1 % | 188.8 | 213.3 | 200 |
+| flintmux_mux2tg_1 | S -> X | rise | 10 | 248.2 | 248.4 | 4.21 | 12.6 | 1.7 % | 236.5 | 260.4 | 200 |
+| flintmux_mux2tg_1 | S -> X | fall | 10 | 249.9 | 250.1 | 4.24 | 12.7 | 1.7 % | 237.8 | 258.9 | 200 |
+| flintmux_mux2tg_2 | A0 -> X | rise | 20 | 232.7 | 233.2 | 4.40 | 13.2 | 1.9 % | 222.2 | 244.2 | 200 |
+| flintmux_mux2tg_2 | A0 -> X | fall | 20 | 232.2 | 232.6 | 3.98 | 12.0 | 1.7 % | 222.6 | 243.6 | 200 |
+| flintmux_mux2tg_2 | A1 -> X | rise | 20 | 240.7 | 241.3 | 4.79 | 14.4 | 2.0 % | 230.1 | 255.0 | 200 |
+| flintmux_mux2tg_2 | A1 -> X | fall | 20 | 227.4 | 227.6 | 4.03 | 12.1 | 1.8 % | 216.9 | 243.9 | 200 |
 | flintmux_mux2tg_2 | S -> X | rise | 20 | 267.6 | 267.9 | 4.32 | 13.0 | 1.6 % | 257.7 | 279.5 | 200 |
-| flintmux_mux2tg_2 | S -> X | fall | 20 | 274.1 | 274.3 | 4.18 | 12.5 | 1.5 % | 264.0 | 287.0 | 200 |
+| flintmux_mux2tg_2 | S -> X | fall | 20 | 274.1 | 274.3 | 4.18 | 12.5 | 1.5 % | 264.0 | 287.1 | 200 |
 | flintmux_mux2tg_4 | A0 -> X | rise | 40 | 252.1 | 252.3 | 4.06 | 12.2 | 1.6 % | 241.8 | 262.8 | 200 |
 | flintmux_mux2tg_4 | A0 -> X | fall | 40 | 255.1 | 255.2 | 3.55 | 10.7 | 1.4 % | 246.1 | 265.4 | 200 |
 | flintmux_mux2tg_4 | A1 -> X | rise | 40 | 258.2 | 258.6 | 4.21 | 12.6 | 1.6 % | 245.7 | 272.0 | 200 |
-| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 247.1 | 247.4 | 3.45 | 10.4 | 1.4 % | 238.8 | 256.5 | 200 |
+| flintmux_mux2tg_4 | A1 -> X | fall | 40 | 247.1 | 247.4 | 3.45 | 10.4 | 1.4 % | 238.9 | 256.5 | 200 |
 | flintmux_mux2tg_4 | S -> X | rise | 40 | 282.8 | 283.0 | 4.32 | 13.0 | 1.5 % | 269.4 | 298.2 | 200 |
-| flintmux_mux2tg_4 | S -> X | fall | 40 | 291.5 | 291.4 | 3.73 | 11.2 | 1.3 % | 282.1 | 302.9 | 200 |
+| flintmux_mux2tg_4 | S -> X | fall | 40 | 291.6 | 291.5 | 3.72 | 11.2 | 1.3 % | 282.1 | 302.9 | 200 |
 | flintmux_sermux_1 | CK -> Y (D1 slot) | fall | 10 | 381.1 | 381.0 | 4.73 | 14.2 | 1.2 % | 365.9 | 391.6 | 200 |
 | flintmux_sermux_1 | CK -> Y (D0 slot) | rise | 10 | 376.3 | 376.6 | 4.77 | 14.3 | 1.3 % | 366.1 | 388.9 | 200 |
 | flintmux_sermux_1 | CK -> Y (D1 slot) | rise | 10 | 369.1 | 368.9 | 4.41 | 13.2 | 1.2 % | 357.2 | 382.3 | 200 |
@@ -147,8 +147,8 @@ Seeds: 16. Runs (one ngspice process per cell and corner, on one core):
 | flintmux_sermux_2 | D0 - D1 slot mismatch | rise | 20 | 7.9 | 8.2 | 6.57 | 19.7 | - | -9.6 | 23.2 | 200 |
 | flintmux_sermux_2 | D0 - D1 slot mismatch | fall | 20 | -8.7 | -8.7 | 5.37 | 16.1 | - | -27.2 | 6.4 | 200 |
 | flintmux_dly2_1 | A -> X | rise | 10 | 537.4 | 537.1 | 8.55 | 25.7 | 1.6 % | 511.7 | 559.5 | 200 |
-| flintmux_dly2_1 | A -> X | fall | 10 | 671.2 | 672.3 | 9.04 | 27.1 | 1.3 % | 650.1 | 700.6 | 200 |
-| flintmux_dly4_1 | A -> X | rise | 10 | 1272.9 | 1273.8 | 14.69 | 44.1 | 1.2 % | 1231.8 | 1320.3 | 200 |
-| flintmux_dly4_1 | A -> X | fall | 10 | 1169.5 | 1169.8 | 12.74 | 38.2 | 1.1 % | 1140.7 | 1201.7 | 200 |
-| flintmux_dly8_1 | A -> X | rise | 10 | 1686.5 | 1689.9 | 15.34 | 46.0 | 0.9 % | 1652.0 | 1728.4 | 200 |
-| flintmux_dly8_1 | A -> X | fall | 10 | 1665.7 | 1667.2 | 14.27 | 42.8 | 0.9 % | 1622.3 | 1714.5 | 200 |
+| flintmux_dly2_1 | A -> X | fall | 10 | 671.3 | 672.2 | 9.04 | 27.1 | 1.3 % | 650.1 | 700.6 | 200 |
+| flintmux_dly4_1 | A -> X | rise | 10 | 1271.8 | 1272.7 | 14.63 | 43.9 | 1.1 % | 1230.6 | 1318.9 | 200 |
+| flintmux_dly4_1 | A -> X | fall | 10 | 1169.4 | 1169.6 | 12.73 | 38.2 | 1.1 % | 1140.5 | 1201.5 | 200 |
+| flintmux_dly8_1 | A -> X | rise | 10 | 1685.1 | 1688.5 | 15.31 | 45.9 | 0.9 % | 1650.8 | 1727.0 | 200 |
+| flintmux_dly8_1 | A -> X | fall | 10 | 1665.2 | 1666.7 | 14.26 | 42.8 | 0.9 % | 1621.7 | 1713.9 | 200 |

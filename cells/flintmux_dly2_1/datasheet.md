@@ -47,7 +47,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A -> X | 315.0 / 434.6 | 16.13 / 22.05 (48.4 / 66.2) | 537.1 / 672.3 | 8.55 / 9.04 (25.7 / 27.1) |
+| A -> X | 315.0 / 434.6 | 16.13 / 22.05 (48.4 / 66.2) | 537.1 / 672.2 | 8.55 / 9.04 (25.7 / 27.1) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

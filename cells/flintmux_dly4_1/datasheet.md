@@ -47,7 +47,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A -> X | 797.8 / 719.9 | 31.05 / 33.85 (93.1 / 101.6) | 1273.8 / 1169.8 | 14.69 / 12.74 (44.1 / 38.2) |
+| A -> X | 796.6 / 719.6 | 30.92 / 33.87 (92.8 / 101.6) | 1272.7 / 1169.6 | 14.63 / 12.73 (43.9 / 38.2) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

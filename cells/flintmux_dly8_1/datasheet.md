@@ -47,7 +47,7 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A -> X | 1057.8 / 1043.5 | 46.93 / 47.95 (140.8 / 143.8) | 1689.9 / 1667.2 | 15.34 / 14.27 (46.0 / 42.8) |
+| A -> X | 1056.0 / 1042.9 | 46.78 / 47.85 (140.3 / 143.6) | 1688.5 / 1666.7 | 15.31 / 14.26 (45.9 / 42.8) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

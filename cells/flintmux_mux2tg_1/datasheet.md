@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 146.9 / 145.0 | 9.98 / 10.17 (29.9 / 30.5) | 212.4 / 208.7 | 4.13 / 4.12 (12.4 / 12.4) |
-| A1 -> X | 150.8 / 142.0 | 9.99 / 10.04 (30.0 / 30.1) | 218.8 / 202.8 | 4.13 / 4.17 (12.4 / 12.5) |
-| S -> X | 164.1 / 164.6 | 9.98 / 10.15 (29.9 / 30.4) | 248.5 / 250.0 | 4.21 / 4.24 (12.6 / 12.7) |
+| A0 -> X | 138.3 / 135.0 | 8.84 / 9.63 (26.5 / 28.9) | 210.8 / 206.9 | 4.08 / 4.09 (12.2 / 12.3) |
+| A1 -> X | 142.1 / 132.4 | 8.88 / 9.48 (26.6 / 28.4) | 218.0 / 202.0 | 4.10 / 4.16 (12.3 / 12.5) |
+| S -> X | 163.9 / 164.8 | 10.02 / 10.13 (30.1 / 30.4) | 248.4 / 250.1 | 4.21 / 4.24 (12.6 / 12.7) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

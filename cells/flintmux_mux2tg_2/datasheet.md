@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 163.2 / 164.4 | 11.90 / 11.85 (35.7 / 35.5) | 235.0 / 234.4 | 4.45 / 4.02 (13.4 / 12.1) |
-| A1 -> X | 167.4 / 161.2 | 11.93 / 11.64 (35.8 / 34.9) | 242.0 / 228.3 | 4.81 / 4.04 (14.4 / 12.1) |
-| S -> X | 177.0 / 181.7 | 11.79 / 11.71 (35.4 / 35.1) | 267.9 / 274.3 | 4.32 / 4.18 (13.0 / 12.5) |
+| A0 -> X | 153.4 / 153.4 | 10.55 / 11.17 (31.7 / 33.5) | 233.2 / 232.6 | 4.40 / 3.98 (13.2 / 12.0) |
+| A1 -> X | 157.6 / 150.9 | 10.65 / 10.94 (31.9 / 32.8) | 241.3 / 227.6 | 4.79 / 4.03 (14.4 / 12.1) |
+| S -> X | 176.8 / 182.0 | 11.84 / 11.69 (35.5 / 35.1) | 267.9 / 274.3 | 4.32 / 4.18 (13.0 / 12.5) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 40 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 176.2 / 180.7 | 13.34 / 13.89 (40.0 / 41.7) | 252.3 / 255.2 | 4.06 / 3.55 (12.2 / 10.7) |
-| A1 -> X | 179.8 / 176.4 | 13.50 / 13.59 (40.5 / 40.8) | 258.6 / 247.4 | 4.21 / 3.45 (12.6 / 10.4) |
-| S -> X | 188.3 / 194.1 | 13.23 / 13.28 (39.7 / 39.8) | 283.0 / 291.4 | 4.32 / 3.73 (13.0 / 11.2) |
+| A0 -> X | 167.7 / 170.8 | 12.16 / 13.19 (36.5 / 39.6) | 252.3 / 255.2 | 4.06 / 3.55 (12.2 / 10.7) |
+| A1 -> X | 170.7 / 166.6 | 12.27 / 12.89 (36.8 / 38.7) | 258.6 / 247.4 | 4.21 / 3.45 (12.6 / 10.4) |
+| S -> X | 188.0 / 194.3 | 13.26 / 13.24 (39.8 / 39.7) | 283.0 / 291.5 | 4.32 / 3.72 (13.0 / 11.2) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 10 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 149.3 / 163.8 | 11.23 / 9.83 (33.7 / 29.5) | 224.9 / 244.8 | 4.92 / 4.39 (14.7 / 13.2) |
-| A1 -> X | 148.1 / 166.6 | 11.01 / 9.96 (33.0 / 29.9) | 222.3 / 250.4 | 4.86 / 4.67 (14.6 / 14.0) |
-| S -> X | 132.1 / 141.3 | 8.87 / 9.92 (26.6 / 29.8) | 193.7 / 208.1 | 4.16 / 4.07 (12.5 / 12.2) |
+| A0 -> X | 145.9 / 161.3 | 11.04 / 9.69 (33.1 / 29.1) | 222.7 / 243.2 | 4.89 / 4.37 (14.7 / 13.1) |
+| A1 -> X | 144.3 / 164.0 | 10.81 / 9.80 (32.4 / 29.4) | 219.9 / 248.8 | 4.81 / 4.65 (14.4 / 13.9) |
+| S -> X | 127.8 / 138.4 | 8.61 / 9.60 (25.8 / 28.8) | 193.1 / 207.7 | 4.14 / 4.05 (12.4 / 12.2) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 20 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 174.8 / 199.3 | 13.94 / 11.76 (41.8 / 35.3) | 265.6 / 297.8 | 6.12 / 4.94 (18.4 / 14.8) |
-| A1 -> X | 172.9 / 202.0 | 13.12 / 11.92 (39.4 / 35.8) | 262.1 / 302.9 | 6.11 / 5.25 (18.3 / 15.8) |
-| S -> X | 158.7 / 175.2 | 10.84 / 12.15 (32.5 / 36.4) | 234.4 / 258.2 | 5.57 / 4.24 (16.7 / 12.7) |
+| A0 -> X | 171.4 / 196.8 | 13.72 / 11.64 (41.2 / 34.9) | 263.3 / 296.3 | 6.10 / 4.89 (18.3 / 14.7) |
+| A1 -> X | 169.2 / 199.4 | 12.91 / 11.79 (38.7 / 35.4) | 259.6 / 301.3 | 6.08 / 5.22 (18.2 / 15.7) |
+| S -> X | 154.3 / 172.3 | 10.62 / 11.88 (31.9 / 35.6) | 233.9 / 257.8 | 5.55 / 4.23 (16.6 / 12.7) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.

@@ -57,9 +57,9 @@ Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), 60 pixels pe
 ## Monte Carlo (typ process + mismatch 300 draws, slow mismatch 200 draws, seed 16; 50 ps, 40 fF, post-layout; reports/mc.md)
 | arc | typ mean r / f ps | typ sigma r / f ps (3-sigma) | slow mean r / f ps | slow sigma r / f ps (3-sigma) |
 |---|---|---|---|---|
-| A0 -> X | 225.8 / 269.7 | 19.48 / 17.15 (58.4 / 51.4) | 345.7 / 403.9 | 7.88 / 6.27 (23.7 / 18.8) |
-| A1 -> X | 224.4 / 272.5 | 19.18 / 17.14 (57.5 / 51.4) | 342.6 / 409.2 | 7.75 / 7.27 (23.2 / 21.8) |
-| S -> X | 210.9 / 245.7 | 16.83 / 16.66 (50.5 / 50.0) | 315.6 / 363.3 | 7.40 / 5.72 (22.2 / 17.2) |
+| A0 -> X | 222.4 / 267.2 | 19.26 / 17.02 (57.8 / 51.1) | 343.3 / 402.3 | 7.88 / 6.25 (23.6 / 18.7) |
+| A1 -> X | 220.8 / 269.9 | 18.97 / 17.01 (56.9 / 51.0) | 340.0 / 407.6 | 7.71 / 7.24 (23.1 / 21.7) |
+| S -> X | 206.6 / 242.9 | 16.62 / 16.43 (49.9 / 49.3) | 315.1 / 362.9 | 7.38 / 5.71 (22.1 / 17.1) |
 ## Against the kit (typ, same slew and load)
 
 Ours from our post-layout Liberty; the kit's from its Liberty, which is pre-layout (schematic). Extracted-against-extracted comparisons are in reports/.
