@@ -92,8 +92,12 @@ def test_lvs_can_fail(tx4):
     bad = block.OUT / "damage" / f"{block.TOP}_swapped.cdl"
     bad.parent.mkdir(parents=True, exist_ok=True)
     text = cdl.read_text()
-    swapped = re.sub(r"^(Xu_ser_f \S+) ya yb ", r"\1 yb ya ", text, count=1, flags=re.M)
-    assert swapped != text, "could not find Xu_ser_f ... ya yb in the block CDL"
+    # the nets ya and yb trade places on the instance line (write_cdl orders its nets by the
+    # master's .SUBCKT line; the swap does not depend on that order)
+    swapped = re.sub(r"^Xu_ser_f .*$", lambda m: " ".join({"ya": "yb", "yb": "ya"}.get(t, t)
+                                                          for t in m.group(0).split()),
+                     text, count=1, flags=re.M)
+    assert swapped != text, "could not find Xu_ser_f ... ya ... yb in the block CDL"
     bad.write_text(swapped)
     r = block.run_lvs(cdl=bad, run_dir=block.OUT / "damage" / "lvs")
     assert not r.ok and "don't match" in r.message, r.message

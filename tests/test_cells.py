@@ -1,14 +1,18 @@
-"""Per cell: kit DRC (batched abutment arrays), kit LVS against the hand CDL,
-Magic extraction, and the extracted netlist against the Verilog model."""
+"""Per cell: kit DRC (batched abutment arrays), kit LVS against the hand CDL, the CDL's port
+order against the cell's interface, Magic extraction, and the extracted netlist against the
+Verilog model."""
 from __future__ import annotations
+
+import re
 
 import pytest
 
 from conftest import record
 from flintmux.layout.build import BUILD
 from flintmux.verify import biasdc
-from flintmux.verify.funcsim import functional_check
-from flintmux.layout.library import CELLS
+from flintmux.verify.funcsim import functional_check, subckt_ports
+from flintmux.layout.library import CELLS, SLICES, SUPPLIES, get, module_ports
+from flintmux.layout.tech import kit_file
 from flintmux.verify.kit import extract, run_lvs
 
 NAMES = sorted(CELLS)
@@ -27,6 +31,30 @@ def test_lvs_match(name, gds):
     res = run_lvs(name, gds[name], spec.cdl, BUILD / "lvs" / name)
     record(name, "lvs", "match" if res.ok else "FAIL")
     assert res.ok, f"LVS {name}: {res.message} (run dir {res.run_dir})"
+
+
+# ------------------------------------------------------------ port order (issue 30) ----
+EVERY = sorted({**CELLS, **SLICES})
+
+
+@pytest.mark.parametrize("name", EVERY)
+def test_cdl_lists_the_interface(name):
+    """The hand CDL's .SUBCKT line is the cell's interface (CellSpec.ports)."""
+    spec = get(name)
+    assert subckt_ports(spec.cdl.read_text(), name) == list(spec.ports)
+
+
+def test_interface_order_is_the_kits():
+    """The rule of CellSpec.ports is the kit's: every kit cell our cells replace (their kit_peer
+    found in sg13g2_stdcell) lists its Verilog module's ports on its .SUBCKT line, then VDD VSS."""
+    cdl = kit_file("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl").read_text()
+    ver = kit_file("libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v").read_text()
+    peers = sorted({p for s in {**CELLS, **SLICES}.values() for p in s.kit_peer
+                    if re.search(rf"^\.SUBCKT\s+{p}\s", cdl, re.M | re.I)})
+    assert len(peers) >= 10, peers
+    bad = [f"{p}: {subckt_ports(cdl, p)} vs {module_ports(ver, p)}" for p in peers
+           if subckt_ports(cdl, p) != [*module_ports(ver, p), *SUPPLIES]]
+    assert not bad, bad
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@
 *               per area and per energy; bench/delay_sizing.py), output inverter
 *               0.74/1.12 um at L 0.13 um (the kit's x1 output).
 ************************************************************************
-.SUBCKT flintmux_dly2_1 A X VDD VSS
+.SUBCKT flintmux_dly2_1 X A VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 * stage 0: A -> n1
 MN0 n1 A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1

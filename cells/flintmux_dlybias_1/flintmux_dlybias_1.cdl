@@ -10,7 +10,7 @@
 *               devices, so each starved stage carries the input device's current.
 *               bench/tunable_sizing.py --final.
 ************************************************************************
-.SUBCKT flintmux_dlybias_1 VCTRL VBN VBP VDD VSS
+.SUBCKT flintmux_dlybias_1 VBN VBP VCTRL VDD VSS
 *.PININFO VCTRL:I VBN:O VBP:O VDD:B VSS:B
 MNI VBP VCTRL VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 MPD VBP VBP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -10,7 +10,7 @@
 *               (the bias cell's diodes are the same devices: 1:1 mirrors);
 *               output inverter 0.74 / 1.12 um (the kit's x1). bench/tunable_sizing.py --final.
 ************************************************************************
-.SUBCKT flintmux_dlyt_1 A X VBN VBP VDD VSS
+.SUBCKT flintmux_dlyt_1 X A VBN VBP VDD VSS
 *.PININFO A:I X:O VBN:I VBP:I VDD:B VSS:B
 * stage 0: A -> n1
 MNS0 sn0 VBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

@@ -7,7 +7,7 @@
 *               output n is buffered by two inverters (n -> nb -> X); sizes from
 *               bench/mux_sizing.py (one first-inverter finger, the x1 TG)
 ************************************************************************
-.SUBCKT flintmux_mux2tg_2 A0 A1 S X VDD VSS
+.SUBCKT flintmux_mux2tg_2 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
 * select inverter S -> SB
 MN0 SB S VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1

@@ -7,7 +7,7 @@
 *               select gate next to n (one diffusion strip, split select gates;
 *               bench/mux_sizing.py style "tir"), output inverter n -> X
 ************************************************************************
-.SUBCKT flintmux_mux2ti_1 A0 A1 S X VDD VSS
+.SUBCKT flintmux_mux2ti_1 X A0 A1 S VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
 * select inverter S -> SB
 MN0 SB S VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1

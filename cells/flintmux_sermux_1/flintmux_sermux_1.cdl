@@ -15,7 +15,7 @@
 * Device names M<group><index>_<role>: the groups bench/sermux_sizing.py sizes.
 * Widths are totals over the fingers (ng); parallel blocks are separate devices.
 ************************************************************************
-.SUBCKT flintmux_sermux_1 CK D0 D1 Y VDD VSS
+.SUBCKT flintmux_sermux_1 Y CK D0 D1 VDD VSS
 *.PININFO CK:I D0:I D1:I Y:O VDD:B VSS:B
 * data input inverters
 Mdi0_n d0b D0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

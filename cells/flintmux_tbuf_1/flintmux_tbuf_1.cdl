@@ -8,7 +8,7 @@
 *               stay within 15 % of 4x / 16x its current); enable device at the rail,
 *               data device (AB) at Y.
 ************************************************************************
-.SUBCKT flintmux_tbuf_1 A TE_B Y VDD VSS
+.SUBCKT flintmux_tbuf_1 Y A TE_B VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
 * enable inverter TE_B -> TE
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1

@@ -13,7 +13,7 @@
 *               NMOS stack and the NOR's PMOS stack are two separate one-finger
 *               stacks each (their middle nodes are not contacted: x1a/x1b, x2a/x2b).
 ************************************************************************
-.SUBCKT flintmux_tbuf_16 A TE_B Y VDD VSS
+.SUBCKT flintmux_tbuf_16 Y A TE_B VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
 * enable inverter TE_B -> TE (2 fingers)
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=1.72u l=0.13u ng=2 m=1

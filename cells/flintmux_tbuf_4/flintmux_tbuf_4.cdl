@@ -14,7 +14,7 @@
 *               NOR's series PMOS pull-up of NG, the Y fall: a balanced clock buffer);
 *               the enable inverter two fingers (its rail columns join NAND and NOR).
 ************************************************************************
-.SUBCKT flintmux_tbuf_4 A TE_B Y VDD VSS
+.SUBCKT flintmux_tbuf_4 Y A TE_B VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
 * enable inverter TE_B -> TE (2 fingers)
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=1.28u l=0.13u ng=2 m=1

@@ -4,7 +4,7 @@
 * View Name:    schematic (hand-written; the LVS reference, never derived from layout)
 * Function:     Y = !A when TE_B = 0; Y = Z when TE_B = 1
 ************************************************************************
-.SUBCKT flintmux_tinv_1 A TE_B Y VDD VSS
+.SUBCKT flintmux_tinv_1 Y A TE_B VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
 * enable inverter TE_B -> TE
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1

@@ -13,7 +13,7 @@
 *               Gating devices one finger of 0.86/1.20 um each; the turn-on edges
 *               (PG falling, NG rising) through two fingers.
 ************************************************************************
-.SUBCKT flintmux_tinv_16 A TE_B Y VDD VSS
+.SUBCKT flintmux_tinv_16 Y A TE_B VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
 * enable inverter TE_B -> TE (2 fingers)
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=1.72u l=0.13u ng=2 m=1

@@ -7,7 +7,7 @@
 *               3 fingers x 0.86/1.20 um = 2.58/3.60 um; enable device
 *               at the rail, data device at Y, one stack node per strip (nm, pm).
 ************************************************************************
-.SUBCKT flintmux_tinv_4 A TE_B Y VDD VSS
+.SUBCKT flintmux_tinv_4 Y A TE_B VDD VSS
 *.PININFO A:I TE_B:I Y:O VDD:B VSS:B
 * enable inverter TE_B -> TE (1 finger)
 MN0 TE TE_B VSS VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 m=1

@@ -6,6 +6,7 @@ the Verilog model.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -26,6 +27,7 @@ from flintmux.layout.generators.drvslice import LEGS as DRV_LEGS, drv_slice
 from flintmux.layout.template import ROOT
 
 CELLS_DIR = ROOT / "cells"
+SUPPLIES = ("VDD", "VSS")           # the kit's supply pins, last on every kit .SUBCKT line
 DLY_OUT = (0.74, 1.12, 0.13)        # delay chains' output inverter (wn, wp, L): the kit's x1
 
 
@@ -83,6 +85,21 @@ class CellSpec:
     def verilog(self) -> Path:
         return self.folder / f"{self.name}.v"
 
+    @property
+    def ports(self) -> tuple[str, ...]:
+        """The cell's positional interface, the order a netlist instantiates it by: its Verilog
+        module's ports in their order, then VDD VSS. That is the kit's convention (each
+        sg13g2_stdcell .SUBCKT line is the cell's Verilog port list followed by VDD VSS), so a
+        netlist written for a kit peer (sg13g2_mux2_1: X A0 A1 S VDD VSS) wires ours the same
+        way. The hand CDL's .SUBCKT line must equal it (flintmux.verify.kit.port_order_problems,
+        part of every LVS run): the kit deck pairs pins by name and cannot see the order."""
+        if not self.verilog.is_file():
+            raise FlowError(f"{self.name}: no Verilog model {self.verilog}, which gives the cell's port order")
+        names = module_ports(self.verilog.read_text(), self.name)
+        if names is None:
+            raise FlowError(f"{self.verilog}: no 'module {self.name} (...);' header to read the port order from")
+        return tuple(p for p in names if p not in SUPPLIES) + SUPPLIES
+
     def sim_vectors(self) -> tuple[list[dict[str, int]] | None, int]:
         """(vectors, warm-up rows) for the functional check; None = exhaustive."""
         if self.sequential:
@@ -93,6 +110,16 @@ class CellSpec:
 
     def draw(self):
         return self.make(name=self.name, **self.params)
+
+
+def module_ports(text: str, module: str) -> list[str] | None:
+    """The port names of ``module (...)`` in a Verilog source, in their order (a port declared
+    in the header, ``input wire A``, by its last word); None when there is no such header."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    m = re.search(rf"\bmodule\s+{re.escape(module)}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, re.S)
+    if m is None:
+        return None
+    return [item.split()[-1] for item in m.group(1).split(",") if item.strip()]
 
 
 CELLS: dict[str, CellSpec] = {c.name: c for c in [
