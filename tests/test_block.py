@@ -103,6 +103,21 @@ def test_lvs_can_fail(tx4):
     assert not r.ok and "don't match" in r.message, r.message
 
 
+def test_lvs_sees_a_misordered_master(tx4):
+    """Issue 30: one of our masters with two ports swapped on its .SUBCKT line, in a copy of the
+    block's LVS CDL. Had the hand CDL been so, write_cdl would have wired the instances by that
+    same line and the deck would match; the block's LVS refuses the line by its order."""
+    _need(tx4, tx4.lvs)
+    text = (block.OUT / f"{block.TOP}_lvs.cdl").read_text()
+    m = re.search(rf"^(\.SUBCKT\s+({'|'.join(CELLS)})\s+)(\S+)\s+(\S+)", text, re.M | re.I)
+    assert m, "no flintmux master in the block's LVS CDL"
+    bad = block.OUT / "damage" / f"{block.TOP}_master_ports.cdl"
+    bad.write_text(text[:m.start()] + f"{m.group(1)}{m.group(4)} {m.group(3)}" + text[m.end():])
+    r = block.run_lvs(cdl=bad, run_dir=block.OUT / "damage" / "lvs_ports")
+    assert not r.ok and r.message.startswith(f"{m.group(2)}: .SUBCKT port order '{m.group(4)} {m.group(3)} "), \
+        r.message
+
+
 @pytest.mark.parametrize("corner", [block.CORNER_TYP, block.CORNER_SLOW])
 def test_sta(tx4, corner):
     s = _need(tx4, tx4.sta.get(corner))

@@ -13,7 +13,7 @@ from flintmux.verify import biasdc
 from flintmux.verify.funcsim import functional_check, subckt_ports
 from flintmux.layout.library import CELLS, SLICES, SUPPLIES, get, module_ports
 from flintmux.layout.tech import kit_file
-from flintmux.verify.kit import extract, run_lvs
+from flintmux.verify.kit import extract, port_order_problems, run_lvs
 
 NAMES = sorted(CELLS)
 
@@ -34,14 +34,35 @@ def test_lvs_match(name, gds):
 
 
 # ------------------------------------------------------------ port order (issue 30) ----
+# The kit deck pairs pins by name; the order of the .SUBCKT line is what a netlist that
+# instantiates the cell by position relies on. It must be the cell's interface (CellSpec.ports:
+# the Verilog module's ports, then VDD VSS), checked with every LVS (verify.kit.run_lvs).
 EVERY = sorted({**CELLS, **SLICES})
 
 
+def _with_ports(text: str, cell: str, ports: list[str]) -> str:
+    return re.sub(rf"^(\.SUBCKT\s+{re.escape(cell)}\s).*$", lambda m: m.group(1) + " ".join(ports),
+                  text, count=1, flags=re.M | re.I)
+
+
 @pytest.mark.parametrize("name", EVERY)
-def test_cdl_lists_the_interface(name):
-    """The hand CDL's .SUBCKT line is the cell's interface (CellSpec.ports)."""
-    spec = get(name)
-    assert subckt_ports(spec.cdl.read_text(), name) == list(spec.ports)
+def test_cdl_port_order_is_the_interface(name):
+    assert port_order_problems(get(name).cdl.read_text()) == []
+
+
+@pytest.mark.parametrize("name", EVERY)
+def test_two_ports_swapped_are_named(name):
+    """Each pair of neighbouring ports swapped on the .SUBCKT line alone (the body unchanged):
+    one line naming the cell, the line's order and the interface's."""
+    text = get(name).cdl.read_text()
+    ports = subckt_ports(text, name)
+    want = " ".join(get(name).ports)
+    for i in range(len(ports) - 1):
+        sw = ports[:i] + [ports[i + 1], ports[i]] + ports[i + 2:]
+        probs = port_order_problems(_with_ports(text, name, sw))
+        assert len(probs) == 1 and "\n" not in probs[0], probs
+        assert probs[0].startswith(f"{name}: .SUBCKT port order '{' '.join(sw)}' is not the cell's "
+                                   f"interface '{want}'"), probs[0]
 
 
 def test_interface_order_is_the_kits():

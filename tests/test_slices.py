@@ -101,6 +101,17 @@ def test_empty_lvs_catches_a_missing_pin(sgds, tmp_path):
     assert not ok and "pin VREF has no label" in msg, msg
 
 
+def test_slice_lvs_sees_swapped_ports_without_devices(sgds, tmp_path):
+    """A slice without devices is matched by empty_lvs, not by the deck's comparison; the port
+    order of its .SUBCKT line (issue 30) is required all the same."""
+    name = "flintmux_tapslice_1"
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(SLICES[name].cdl.read_text().replace("VBIAS VDD VSS", "VDD VBIAS VSS", 1))
+    res = slice_lvs(SLICES[name], sgds[name], OUT / "lvs_damage" / "ports", cdl)
+    assert not res.ok and f"{name}: .SUBCKT port order 'VDD VBIAS VSS' is not the cell's interface " \
+        "'VBIAS VDD VSS'" in res.message, res.message
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_slice_lef_committed_and_agrees(name, sgds):
     spec = SLICES[name]

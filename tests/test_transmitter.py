@@ -84,6 +84,19 @@ def test_cut_ser_fails_lvs(tx):
     assert not res.ok, f"LVS passed with the ser -> DIN wire cut ({res.run_dir})"
 
 
+def test_misordered_slice_line_fails_lvs(tx):
+    """Issue 30: the driver slice's .SUBCKT line with PAD and DIN swapped, in a copy of the core's
+    CDL. Had the slice's hand CDL been so, core_cdl would have wired the slice by that line's own
+    names and the deck would match; the core's LVS refuses the line by its order."""
+    text = tx.cdl.read_text()
+    old = f".SUBCKT {T.DRV} PAD DIN "
+    assert old in text, f"no '{old}' in {tx.cdl}"
+    bad = OUT / "damage" / f"{T.CORE}_drv_ports.cdl"
+    bad.write_text(text.replace(old, f".SUBCKT {T.DRV} DIN PAD ", 1))
+    res = T.run_lvs(tx.gds, bad, OUT / "damage" / "lvs_ports")
+    assert not res.ok and res.message.startswith(f"{T.DRV}: .SUBCKT port order 'DIN PAD "), res.message
+
+
 # ------------------------------------------------------------- extracted eye ----
 def _committed() -> dict:
     if not REPORT.is_file():

@@ -606,12 +606,17 @@ def write_cdl() -> Path:
 
 def run_lvs(cdl: Path | None = None, run_dir: Path | None = None) -> LvsResult:
     from flintmux.layout.tech import kit_file
-    from flintmux.verify.kit import KIT_LVS, kit_python
+    from flintmux.verify.kit import KIT_LVS, kit_python, port_order_problems
     cdl = cdl or write_cdl()
     run_dir = run_dir or OUT / "lvs"
     if run_dir.exists():
         shutil.rmtree(run_dir)        # a reused run_dir keeps old logs that can read PASS
     run_dir.mkdir(parents=True)
+    ports = port_order_problems(cdl.read_text())
+    if ports:
+        # write_cdl wired every instance by the masters' own .SUBCKT lines, so the deck would
+        # match a misordered master; the block's netlist is then wrong for anyone else's use
+        return LvsResult(False, "; ".join(ports), run_dir)
     cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout={RESULTS / '6_final.gds'}", f"--netlist={cdl}",
            f"--topcell={TOP}", f"--run_dir={run_dir}", "--run_mode=deep"]
     _run(cmd, run_dir / "run_lvs.out", run_dir)

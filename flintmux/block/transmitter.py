@@ -508,12 +508,17 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path):
     from flintmux.block.flow import LvsResult
     from flintmux.layout.tech import kit_file
     from flintmux.tools import run
-    from flintmux.verify.kit import KIT_LVS, kit_python
+    from flintmux.verify.kit import KIT_LVS, kit_python, port_order_problems
     import shutil
     run_dir, gds, cdl = run_dir.resolve(), gds.resolve(), cdl.resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    ports = port_order_problems(cdl.read_text())
+    if ports:
+        # the core's schematic wires each slice and the block's masters by their own .SUBCKT
+        # lines (by name: core_cdl), so the deck would match a misordered one
+        return LvsResult(False, "; ".join(ports), run_dir)
     core_gds = core_only_gds(gds, run_dir / f"{CORE}.gds")
     cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout={core_gds}", f"--netlist={cdl}", f"--topcell={CORE}",
            f"--run_dir={run_dir}", "--run_mode=deep"]

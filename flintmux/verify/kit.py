@@ -7,7 +7,9 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
           sg13g2_inv_1 cells, and an X-mirrored row above sharing the VDD rail).
           Violations are counted from the .lyrdb report, not the summary line.
 * LVS  -- the kit's run_lvs.py against the hand-written CDL in cells/<name>/.
-          run_lvs.py exits 0 on a mismatch, so its log is parsed.
+          run_lvs.py exits 0 on a mismatch, so its log is parsed. The deck pairs pins by
+          name, so the CDL's .SUBCKT port order is checked here against the cell's
+          interface (CellSpec.ports).
 * EXT  -- Magic with the kit's magicrc: extract all, C parasitics to ground and
           coupling (cthresh 0), written as X-device SPICE for the kit models.
 * SIM  -- flintmux.verify.funcsim: the extracted netlist in ngspice vs the Verilog
@@ -16,6 +18,7 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
 from __future__ import annotations
 
 import itertools
+import re
 import shutil
 import sys
 import time
@@ -27,10 +30,11 @@ import klayout.rdb as rdb
 
 from flintmux.layout.build import BUILD, GDS_DIR, atomic_write_layout, build_cell
 from flintmux.errors import FlowError
-from flintmux.layout.library import CellSpec
+from flintmux.layout.library import CELLS, SLICES, CellSpec
 from flintmux.layout.tech import kit_file, kit_root
 from flintmux.layout.template import load as load_template
 from flintmux.tools import run
+from flintmux.verify.funcsim import subckt_ports
 
 KIT_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 KIT_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -169,9 +173,56 @@ class LvsResult:
     run_dir: Path
 
 
+def port_order_problems(text: str) -> list[str]:
+    """One line per library cell whose .SUBCKT line in this CDL text lists its ports in another
+    order than the cell's interface (``CellSpec.ports``: its Verilog module's ports, then VDD VSS).
+    The kit deck pairs pins by name, so it matches a CDL whose line has two ports swapped; but a
+    netlist that instantiates the cell by position (SPICE, CDL, the block's write_cdl output
+    read by someone else's LVS) would then wire one pin's net to the other. Subcircuits that are
+    not library cells (kit cells, test benches, study cells) have no interface here to check."""
+    lib = {n.lower(): s for n, s in {**CELLS, **SLICES}.items()}
+    bad = []
+    for name in dict.fromkeys(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)):
+        spec = lib.get(name.lower())
+        if spec is None:
+            continue
+        got, want = subckt_ports(text, name), list(spec.ports)
+        if got != want:
+            bad.append(f"{name}: .SUBCKT port order '{' '.join(got)}' is not the cell's interface "
+                       f"'{' '.join(want)}' (its Verilog ports, then VDD VSS, the kit's order): a netlist "
+                       f"wiring it by position gets the wrong pins; reorder the .SUBCKT line")
+    return bad
+
+
+def _deck_verdict(run_dir: Path, text: str) -> str:
+    """The kit deck's verdict from its log text (run_lvs.py exits 0 on a mismatch): "match",
+    else one line naming the first mismatch from the .lvsdb."""
+    if "Netlists don't match" in text or "Comparison mode: FAIL" in text:
+        dbs = sorted(run_dir.glob("*.lvsdb"))
+        return "netlists don't match: " + (first_mismatch(dbs[0]) if dbs else
+                                           f"no .lvsdb written; see {run_dir / 'run_lvs.out'}")
+    if "Congratulations! Netlists match" in text:
+        return "match"
+    return f"no LVS verdict (see {run_dir / 'run_lvs.out'})"
+
+
+def with_port_order(ports: list[str], ok: bool, message: str, run_dir: Path) -> LvsResult:
+    """An LVS result where both must hold: the port order (``port_order_problems``, its lines
+    first) and the comparison (``ok``, ``message``)."""
+    if not ports:
+        return LvsResult(ok, message, run_dir)
+    return LvsResult(False, "; ".join(ports + ([] if ok else [message])), run_dir)
+
+
 def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
+    """The kit deck on one cell (flat) against a CDL, and the port order of every library cell's
+    .SUBCKT line in that CDL (``port_order_problems``): both must hold. The deck runs even when
+    the order is wrong, so one result names both kinds of fault."""
     if not cdl.is_file():
         raise FlowError(f"hand-written CDL missing for {cell}: {cdl}")
+    # the deck runs in run_dir, where relative paths would not resolve
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    ports = port_order_problems(cdl.read_text())
     if run_dir.exists():
         shutil.rmtree(run_dir)     # a reused run_dir keeps old logs that can read PASS
     run_dir.mkdir(parents=True)
@@ -181,13 +232,8 @@ def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     text = out.stdout + out.stderr
     for log in run_dir.glob("*.log"):
         text += log.read_text(errors="replace")
-    if "Netlists don't match" in text or "Comparison mode: FAIL" in text:
-        dbs = sorted(run_dir.glob("*.lvsdb"))
-        why = first_mismatch(dbs[0]) if dbs else f"no .lvsdb written; see {run_dir / 'run_lvs.out'}"
-        return LvsResult(False, f"netlists don't match: {why}", run_dir)
-    if "Congratulations! Netlists match" in text:
-        return LvsResult(True, "match", run_dir)
-    return LvsResult(False, f"no LVS verdict (see {run_dir / 'run_lvs.out'})", run_dir)
+    deck = _deck_verdict(run_dir, text)
+    return with_port_order(ports, deck == "match", deck, run_dir)
 
 
 # parameters the kit deck compares on MOSFETs (AS/AD/PS/PD are extracted, not compared)

@@ -147,12 +147,15 @@ def empty_lvs(cell: str, gds: Path, cdl: Path, kit_run: Path) -> tuple[bool, str
                        if not bad else "; ".join(bad))
 
 
-def slice_lvs(spec, gds: Path, run_dir: Path):
-    """Kit LVS of a slice against its hand CDL; a slice without devices by ``empty_lvs``."""
-    from flintmux.verify.kit import LvsResult, run_lvs
-    res = run_lvs(spec.name, gds, spec.cdl.resolve(), run_dir)
-    _, elems = cdl_pins_and_elements(spec.cdl, spec.name)
+def slice_lvs(spec, gds: Path, run_dir: Path, cdl: Path | None = None):
+    """Kit LVS of a slice against its hand CDL (or ``cdl``, a copy); a slice without devices
+    by ``empty_lvs``."""
+    from flintmux.verify.kit import port_order_problems, run_lvs, with_port_order
+    cdl = (cdl or spec.cdl).resolve()
+    res = run_lvs(spec.name, gds, cdl, run_dir)
+    _, elems = cdl_pins_and_elements(cdl, spec.name)
     if elems:
         return res
-    ok, msg = empty_lvs(spec.name, gds, spec.cdl, run_dir)
-    return LvsResult(ok, msg, run_dir)
+    ok, msg = empty_lvs(spec.name, gds, cdl, run_dir)
+    # the port order holds for a slice without devices too (run_lvs checked it; keep its line)
+    return with_port_order(port_order_problems(cdl.read_text()), ok, msg, run_dir)

@@ -33,7 +33,10 @@ the design's `config.mk` (platform ihp-sg13g2):
 `lib/flintmux.mk` sets `ADDITIONAL_LEFS` (cells/*/*.lef), `ADDITIONAL_GDS`
 (build/gds/), `ADDITIONAL_TYP_LIBS` / `_SLOW_` / `_FAST_` (lib/flintmux_<corner>.lib) and
 `CDL_FILE` (the platform's stdcell CDL followed by our hand CDLs, made into
-build/orfs/ when a target needs it). On this platform synthesis reads only the
+build/orfs/ when a target needs it). Each of our `.SUBCKT` lines lists the cell's Verilog
+ports in their order, then VDD VSS, as the kit's stdcell CDL does (e.g. `flintmux_mux2tg_1
+X A0 A1 S VDD VSS`, like `sg13g2_mux2_1`), so a netlist instantiating by position wires ours
+as it wires the kit peer. On this platform synthesis reads only the
 `ADDITIONAL_<CORNER>_LIBS`: plain `ADDITIONAL_LIBS` gives none of our cells. The third
 line is optional: it puts the kit cells ours replace (sg13g2_mux2, einvn, ebufn) on
 DONT_USE so synthesis maps onto ours. A missing GDS stops make with one line naming it
@@ -51,7 +54,7 @@ out of `$FLOW_HOME`) through synthesis with these lines and counts our cells.
 | `views-liberty` | characterizes and writes the committed Liberty (`python -m flintmux.char --commit`: `cells/*/*.lib`, `lib/*.lib`; tens of minutes) |
 | `char` | characterizes into `build/views/` (compare with the committed files before `views-liberty`) |
 | `drc` | one batched GDS with every cell as an abutment array, the kit's `run_drc.py --no_density`; counts violations from the `.lyrdb` |
-| `lvs` | the kit's `run_lvs.py` for each cell against `cells/<name>/<name>.cdl` |
+| `lvs` | the kit's `run_lvs.py` for each cell against `cells/<name>/<name>.cdl`, and that CDL's port order |
 | `sim` | Magic extraction, then the extracted netlist in ngspice against the Verilog model at typ and slow |
 | `check` | all of the above and the harness's own failure proofs, as pytest tests, with a summary table |
 | `unmet` | every goal check measured now against the unmet list (`python -m flintmux.verify.unmet --measure`) |
@@ -145,7 +148,14 @@ records its cell's generator and why.
   Activ). Each copy breaks one layer and holds the other at exactly its rule, and is flagged
   on the broken layer's rules only.
 - LVS: the kit's KLayout deck, against the hand CDL (never one derived from layout);
-  the verdict is parsed from a fresh run directory each time.
+  the verdict is parsed from a fresh run directory each time. The deck pairs pins by name
+  and never reads the order of a `.SUBCKT` line, which is what a netlist instantiating the
+  cell by position relies on; so every LVS the project runs (`verify.kit.run_lvs`: cells,
+  slices, the pad column; the tx4 block and the transmitter core, whose CDLs carry our
+  masters) also requires each of our cells' `.SUBCKT` line in the CDL to list the cell's
+  interface (`CellSpec.ports`: its Verilog module's ports, then VDD VSS, the kit's rule,
+  which `tests/test_cells.py` checks on the kit cells ours replace), and fails otherwise
+  with one line naming the cell and both orders (issue 30).
 - Extraction: Magic (`extract all`, `ext2spice cthresh 0`), because it is fast
   (0.3 s/cell), writes X-device netlists that simulate directly with the kit's
   models, and the flow notes measured it against the kit's Liberty (8-15 % slower
