@@ -23,6 +23,7 @@ from flintmux.errors import FlowError
 TIMEOUTS = {
     "drc": 1800,          # kit run_drc.py over the batched gallery (30-75 s)
     "lvs": 300,           # kit run_lvs.py, one cell (4 s)
+    "lvs-batch": 600,     # kit run_lvs.py on a batch: one deep extraction (11 s: 43 layouts), one comparison (4 s: 239 pairs)
     "extract": 120,       # Magic extract + ext2spice, one cell (0.3 s)
     "sim": 600,           # ngspice -b functional deck (5 s sermux)
     "iverilog": 120,      # compile (< 1 s)

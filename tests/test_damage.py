@@ -4,7 +4,10 @@ EVERY cell, made in build/damage/, each caught by the check meant for it.
   spacing  a Metal1 gap closed one grid step below M1.b, and in another copy a GatPoly gap
            one grid step below Gat.b -> kit DRC (one batched run), flagged on that layer's
            rules only; in each copy the other layer's gap sits at exactly its rule and passes
-  contact  the only Cont of a gate removed          -> kit LVS
+  contact  the only Cont of a gate removed          -> kit LVS (one batched run, below)
+  W/L      the hand CDL's W or L of one device of each kind one grid step up or down
+                                                    -> kit LVS (the same batched run), while
+           the committed CDL matches in it
   swap     two inputs' labels traded                -> extracted sim vs Verilog
 (LEF pin moved: tests/test_lef.py; Liberty delay halved: tests/test_liberty.py;
 serialiser latch-to-mux cut: tests/test_serialiser_faults.py.)
@@ -18,18 +21,24 @@ from pathlib import Path
 import pytest
 
 from conftest import SPACING, record_damage, spacing_copy
-from flintmux.layout.build import BUILD
-from flintmux.verify.damage import remove_via, swap_labels
+from flintmux.layout.build import BUILD, build_cell
+from flintmux.verify.damage import cdl_step, first_devices, remove_via, swap_labels
 from flintmux.errors import FlowError
 from flintmux.verify import biasdc
-from flintmux.verify.funcsim import CORNERS, functional_check
+from flintmux.verify.funcsim import CORNERS, functional_check, subckt_ports
 from test_cells import held
-from flintmux.layout.library import CELLS
-from flintmux.verify.kit import extract, run_lvs
+from flintmux.layout.library import CELLS, SLICES, get
+from flintmux.verify.kit import extract, fmt_um, run_lvs, run_lvs_batch
 
 NAMES = sorted(CELLS)
 DMG = BUILD / "damage" / "matrix"
-CASES = Path(__file__).parent / "cases"
+# every cell with devices, row cells and slices: the W/L damage needs a device to move
+WITH_DEVICES = sorted(n for n, s in {**CELLS, **SLICES}.items() if first_devices(s.cdl.read_text()))
+STEPS = [(p, k) for p in ("w", "l") for k in (1, -1)]      # one grid step up and down, W and L
+
+
+def _tag(device: str, param: str, steps: int) -> str:
+    return f"{device}_{param}{'p' if steps > 0 else 'm'}{abs(steps)}"
 
 
 def _flagged(spacing_drc, block: str) -> dict[str, int]:
@@ -64,16 +73,66 @@ def test_spacing_at_the_rule_passes_drc(name, layer, spacing_drc):
             assert rule not in got, f"DRC flagged {rule} in {name} with a {layer} gap at exactly {rule}: {got}"
 
 
+@pytest.fixture(scope="module")
+def lvs_damage(gds):
+    """One batched kit LVS (flintmux.verify.kit.run_lvs_batch: one extraction of each layout,
+    one comparison) of, for every cell with devices: its committed CDL (must match), and copies
+    with one device of each kind (each model the CDL holds: lv NMOS/PMOS, rppd, ...) one
+    manufacturing grid step wider, narrower, longer and shorter; for every row cell, its layout
+    with the only Cont of a gate removed against the committed CDL."""
+    out = DMG / "lvs"
+    lay = dict(gds)
+    lay.update({n: build_cell(SLICES[n], out / "gds") for n in WITH_DEVICES if n in SLICES})
+    pairs, plan = {}, {}
+    for n in WITH_DEVICES:
+        text = get(n).cdl.read_text()
+        pairs[f"{n}__committed"] = (n, lay[n], text)
+        for model, dev in first_devices(text).items():
+            for param, k in STEPS:
+                bad, old, new = cdl_step(text, dev, param, k)
+                pairs[f"{n}__{_tag(dev, param, k)}"] = (n, lay[n], bad)
+                plan[(n, _tag(dev, param, k))] = (model, dev, param, old, new)
+    for n in NAMES:
+        x, y = sorted(CELLS[n].draw().gate_contacts)[0]
+        cut = out / "contact" / f"{n}.gds"
+        remove_via(gds[n], n, cut, x, y, layer="Cont")
+        pairs[f"{n}__contact"] = (n, cut, CELLS[n].cdl.read_text())
+        plan[(n, "contact")] = (x, y)
+    return run_lvs_batch(pairs, out / "batch"), plan
+
+
 @pytest.mark.parametrize("name", NAMES)
-def test_gate_contact_removed_caught_by_lvs(name, gds):
-    cell = CELLS[name].draw()
-    x, y = sorted(cell.gate_contacts)[0]
-    out = DMG / "contact" / f"{name}.gds"
-    remove_via(gds[name], name, out, x, y, layer="Cont")
-    res = run_lvs(name, out, CELLS[name].cdl, DMG / "contact" / f"lvs_{name}")
-    record_damage(name, "contact", "LVS" if not res.ok else "MISSED")
-    assert not res.ok, f"LVS passed {name} with the gate contact at ({x}, {y}) removed"
-    assert re.search(r": (device|net|pin) ", res.message), f"LVS message names nothing: {res.message}"
+def test_gate_contact_removed_caught_by_lvs(name, lvs_damage):
+    res, plan = lvs_damage
+    r = res[f"{name}__contact"]
+    record_damage(name, "contact", "LVS" if not r.ok else "MISSED")
+    assert not r.ok, f"LVS passed {name} with the gate contact at {plan[(name, 'contact')]} removed"
+    assert re.search(r": (device|net|pin) ", r.message), f"LVS message names nothing: {r.message}"
+
+
+@pytest.mark.parametrize("name", WITH_DEVICES)
+def test_cdl_grid_step_caught_by_lvs(name, lvs_damage):
+    """The kit deck compares W and L with no tolerance: one grid step (GRID, the kit's
+    manufacturing grid) up or down on one device of each kind is a mismatch naming the device
+    and both values, while the committed CDL matches in the same run."""
+    res, plan = lvs_damage
+    ok = res[f"{name}__committed"]
+    assert ok.ok, f"the committed CDL of {name} does not match in the batch: {ok.message}"
+    missed, unnamed = [], []
+    for (n, tag), info in plan.items():
+        if n != name or tag == "contact":
+            continue
+        model, dev, param, old, new = info
+        r = res[f"{name}__{tag}"]
+        what = f"{dev} ({model}) {param} {fmt_um(old)} -> {fmt_um(new)} um"
+        if r.ok:
+            missed.append(what)
+        elif not re.search(rf"device schematic {dev} .*: {param} {fmt_um(old)} vs {fmt_um(new)} "
+                           r"\(layout vs schematic\)", r.message, re.I):
+            unnamed.append(f"{what}: {r.message}")
+    record_damage(name, "cdl-W/L", "MISSED" if missed else "LVS")
+    assert not missed, f"LVS matched {name} with one grid step: " + "; ".join(missed)
+    assert not unnamed, "LVS did not name the device and values: " + " | ".join(unnamed)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -154,18 +213,30 @@ def test_slow_only_damage_caught_at_slow(gds):
     assert mism == {("1", "x")}, f"the bridge must leave only the 1s short of HI_FRAC:\n{res.table()}"
 
 
-def test_cdl_width_change_named_by_lvs(gds):
-    """The LVS failure names the device and the parameter, read from the lvsdb: a copy of
-    mux2tg_1's CDL with MN0 at W 0.66 (tests/cases/cdl_mux2tg_1_w066.txt) against the layout's 0.64."""
-    name = "flintmux_mux2tg_1"
-    old, new = (CASES / "cdl_mux2tg_1_w066.txt").read_text().splitlines()[:2]
-    src = CELLS[name].cdl.read_text()
-    assert old in src, f"{CELLS[name].cdl} has no line {old!r}; update the case file"
-    bad = DMG / "cdl_w" / f"{name}.cdl"
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    bad.write_text(src.replace(old, new, 1))
-    res = run_lvs(name, gds[name], bad, DMG / "cdl_w" / "lvs")
-    record_damage(name, "cdl-W", "LVS" if not res.ok else "MISSED")
-    assert not res.ok, "LVS passed a CDL whose MN0 is 0.66 um wide against a 0.64 um layout"
-    assert "device schematic MN0" in res.message and "W 0.64 vs 0.66" in res.message, res.message
-    assert "\n" not in res.message and ".lvsdb" in res.message, res.message
+# ------------------------------------------------- shared case c-lvs-damage ----
+CASE = Path(__file__).parent / "fixtures" / "c-lvs-damage"
+CASE_FILES = sorted(CASE.glob("*.cdl"))
+
+
+@pytest.mark.parametrize("cdl", CASE_FILES, ids=[p.stem for p in CASE_FILES])
+def test_case_cdl_is_rejected(cdl, gds):
+    """Each of the case's hand CDLs (the cf1f0ac CDL with one change: two ports swapped on the
+    .SUBCKT line, or MN0's W or L one grid step off) against the cell's layout, by the project's
+    LVS step: no match, naming what is wrong. The W/L files keep cf1f0ac's port order, which is
+    no longer the committed one; the deck's W/L mismatch must be named all the same. (The
+    committed CDLs match: test_cells::test_lvs_match.)"""
+    cell, change = cdl.stem.split("__")
+    res = run_lvs(cell, gds[cell], cdl, DMG / "case" / cdl.stem)
+    record_damage(cell, f"case-{change.split('_')[0]}", "LVS" if not res.ok else "MISSED")
+    assert not res.ok, f"LVS matched {cdl.name} against {cell}'s layout: {res.message}"
+    assert "\n" not in res.message, res.message
+    if change.startswith("ports"):
+        got = subckt_ports(cdl.read_text(), cell)
+        assert f"{cell}: .SUBCKT port order '{' '.join(got)}' is not the cell's interface " \
+               f"'{' '.join(CELLS[cell].ports)}'" in res.message, res.message
+    else:
+        dev, pv = change.split("_")
+        param, new = pv[0], float(pv[1:].rstrip("u"))
+        old = float(re.search(rf"^{dev} .*\b{param}=([0-9.]+)u", CELLS[cell].cdl.read_text(), re.M).group(1))
+        assert re.search(rf"device schematic {dev} .*: {param} {fmt_um(old)} vs {fmt_um(new)} "
+                         r"\(layout vs schematic\)", res.message, re.I), res.message

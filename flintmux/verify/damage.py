@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from flintmux.layout.tech import GRID, LAYERS, RULES
+from flintmux.verify.kit import fmt_um
 
 
 def spacing_cut(gds: Path, cell: str, out: Path, layer: str = "Metal1", rule: str = "M1.b",
@@ -124,3 +125,43 @@ def _remove_cut(gds: Path, cell: str, out: Path, x: float, y: float, layer: str)
     c.shapes(li).erase(hits[0])
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
+
+
+def cdl_step(text: str, device: str, param: str, steps: int) -> tuple[str, float, float]:
+    """A copy of a CDL text with one device's ``param`` (w or l, in um) moved by ``steps``
+    manufacturing grid steps (GRID, the kit's grid from c4m's technology): one step is the
+    smallest change a drawn width or length can make, and the kit deck compares W and L with no
+    tolerance. Returns (the copy, the old value, the new value)."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if not f or f[0] != device:
+            continue
+        m = re.search(rf"(?<=\s){param}=([0-9.]+)u\b", ln, re.I)
+        if m is None:
+            raise ValueError(f"device {device} has no {param}=<value>u")
+        old = float(m.group(1))
+        new = round(old + steps * GRID, 4)
+        if new <= 0:
+            raise ValueError(f"device {device}: {param} {old} moved by {steps} grid steps is not positive")
+        lines[i] = ln[:m.start(1)] + fmt_um(new) + ln[m.end(1):]
+        return "\n".join(lines) + "\n", old, new
+    raise ValueError(f"device {device} not found")
+
+
+# the kit's device models a hand CDL can hold (MOS lv/hv, the poly and silicide resistors)
+KIT_MODELS = re.compile(r"sg13_(lv|hv)_[np]mos|rppd|rsil|rhigh", re.I)
+
+
+def first_devices(text: str) -> dict[str, str]:
+    """{model: the first device of that model} in a CDL text: one device of each kind the
+    cell has (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_*, rppd, ...)."""
+    out: dict[str, str] = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) < 4 or f[0][:1].upper() not in "MR":
+            continue
+        model = next((t for t in f[3:] if KIT_MODELS.fullmatch(t)), None)
+        if model:
+            out.setdefault(model.lower(), f[0])
+    return out

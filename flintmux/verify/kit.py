@@ -9,7 +9,8 @@ Every step runs the kit's own decks/tools on files rebuilt from source:
 * LVS  -- the kit's run_lvs.py against the hand-written CDL in cells/<name>/.
           run_lvs.py exits 0 on a mismatch, so its log is parsed. The deck pairs pins by
           name, so the CDL's .SUBCKT port order is checked here against the cell's
-          interface (CellSpec.ports).
+          interface (CellSpec.ports). Damage proofs batch many copies into two kit runs
+          (run_lvs_batch).
 * EXT  -- Magic with the kit's magicrc: extract all, C parasitics to ground and
           coupling (cthresh 0), written as X-device SPICE for the kit models.
 * SIM  -- flintmux.verify.funcsim: the extracted netlist in ngspice vs the Verilog
@@ -236,47 +237,201 @@ def run_lvs(cell: str, gds: Path, cdl: Path, run_dir: Path) -> LvsResult:
     return with_port_order(ports, deck == "match", deck, run_dir)
 
 
-# parameters the kit deck compares on MOSFETs (AS/AD/PS/PD are extracted, not compared)
-LVS_PARAMS = ("W", "L")
+# The batch (make check's damage proofs): many (layout, CDL) pairs in two kit runs instead of
+# one run_lvs.py call (~5 s) each. 1. One layout holds each distinct layout once, side by side
+# under a top cell, with a speck of each label's metal in the top cell so that every labelled
+# net is a pin of its subcircuit (deep mode makes pins only of nets joined from above); the kit
+# deck extracts it once (--run_mode=deep --net_only). 2. Each pair becomes one circuit of its
+# own name on both sides (the cell's extracted subcircuit and the pair's CDL subcircuit, both
+# renamed), and the kit deck compares all of them in one run (--layout_netlist: no extraction).
+# Every circuit is compared by the deck's own device classes and tolerances, as in run_lvs; the
+# verdict of one pair is its circuit's status in the .lvsdb. Measured (make check's batch,
+# tests/test_damage.py: 239 pairs on 43 layouts): extraction 11 s, comparison 4 s (the kit's Run
+# Time); one deep run extracting a copy per pair instead took 39-53 s for 222 of them, and one
+# run_lvs.py call per pair ~5 s each.
+BATCH_TOP = "FLINTMUX_LVS_BATCH"
+BATCH_GAP = 10.0          # um between the layouts of the batch: no shape of one reaches another
+
+
+def _batch_layout(layouts: dict[str, tuple[Path, str]], out: Path) -> None:
+    from flintmux.layout.tech import LAYERS
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(BATCH_TOP)
+    x = 0
+    for key, (gds, cell) in layouts.items():
+        src = db.Layout()
+        src.read(str(gds))
+        if src.cell(cell) is None:
+            raise FlowError(f"{gds}: no cell {cell}")
+        c = ly.create_cell(key)
+        c.copy_tree(src.cell(cell))
+        x -= c.bbox().left
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+        for name, (layer, dtype) in LAYERS.items():
+            if not name.endswith(".text"):
+                continue
+            metal = ly.layer(*LAYERS[name[: -len(".text")]])
+            it = c.begin_shapes_rec(ly.layer(layer, dtype))
+            while not it.at_end():
+                if it.shape().is_text():
+                    p = it.trans() * it.shape().text.trans.disp
+                    top.shapes(metal).insert(db.Box(x + p.x - 5, p.y - 5, x + p.x + 5, p.y + 5))
+                it.next()
+        x += c.bbox().right + round(BATCH_GAP / ly.dbu)
+    atomic_write_layout(ly, out)
+
+
+def _subckt_blocks(text: str) -> dict[str, str]:
+    """Each .SUBCKT ... .ENDS block of a SPICE text by its (lower-case) name."""
+    return {m.group(1).lower(): m.group(0) for m in
+            re.finditer(r"^\.SUBCKT\s+(\S+).*?^\.ENDS\b[^\n]*\n?", text, re.M | re.S | re.I)}
+
+
+def _renamed(block: str, old: str, new: str) -> str:
+    return re.sub(rf"^(\.(?:SUBCKT|ENDS)\s+){re.escape(old)}\b", rf"\g<1>{new}", block, flags=re.M | re.I)
+
+
+def _instances(blocks: dict[str, str]) -> str:
+    """The top subcircuit: one instance of each block, every pin on a net of its own."""
+    lines = [f".SUBCKT {BATCH_TOP}"]
+    for k, (name, block) in enumerate(blocks.items()):
+        lines.append(f"X{k} " + " ".join(f"{name}_{p}" for p in subckt_ports(block, name)) + f" {name}")
+    return "\n".join(lines + [".ENDS", ""])
+
+
+def run_lvs_batch(pairs: dict[str, tuple[str, Path, str]], run_dir: Path) -> dict[str, LvsResult]:
+    """``pairs``: key -> (cell, its layout GDS, a CDL text holding ``.SUBCKT cell``); keys are
+    circuit names (letters, digits, _), unique without case. Returns each key's LvsResult (the
+    port order of its CDL and its circuit's verdict, as ``run_lvs`` gives them)."""
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    (run_dir / "extract").mkdir(parents=True)
+    (run_dir / "compare").mkdir()
+    if len({k.lower() for k in pairs}) != len(pairs) or not all(re.fullmatch(r"\w+", k) for k in pairs):
+        raise ValueError(f"batch keys must be unique words: {sorted(pairs)}")
+    layouts: dict[tuple[str, str], str] = {}
+    for cell, gds, _ in pairs.values():
+        layouts.setdefault((str(Path(gds).resolve()), cell), f"LAYOUT{len(layouts)}")
+    gds = run_dir / "extract" / f"{BATCH_TOP}.gds"
+    _batch_layout({key: (Path(g), cell) for (g, cell), key in layouts.items()}, gds)
+    cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout={gds}", f"--topcell={BATCH_TOP}",
+           f"--run_dir={run_dir / 'extract'}", "--run_mode=deep", "--net_only"]
+    run(cmd, cell=f"{len(layouts)} layouts", step="lvs-batch", log=run_dir / "extract" / "run_lvs.out",
+        cwd=run_dir / "extract")
+    ext = sorted((run_dir / "extract").glob("*_extracted.cir"))
+    if not ext:
+        raise FlowError(f"the kit deck wrote no extracted netlist; see {run_dir / 'extract' / 'run_lvs.out'}")
+    extracted = _subckt_blocks(ext[0].read_text())
+    lay, sch = {}, {}
+    for key, (cell, g, cdl) in pairs.items():
+        lkey = layouts[(str(Path(g).resolve()), cell)]
+        if lkey.lower() not in extracted:
+            raise FlowError(f"{cell}: the kit deck extracted no circuit from {g} (a cell without devices "
+                            f"has none); see {ext[0]}")
+        cblock = _subckt_blocks(cdl).get(cell.lower())
+        if cblock is None:
+            raise FlowError(f"batch pair {key}: its CDL has no .SUBCKT {cell}")
+        lay[key] = _renamed(extracted[lkey.lower()], lkey, key)
+        sch[key] = _renamed(cblock, cell, key)
+    # the extraction's other subcircuits (a cell's own subcells) stay, once
+    rest = [b for n, b in extracted.items() if n not in {v.lower() for v in layouts.values()}
+            and n != BATCH_TOP.lower()]
+    layout_net = run_dir / "compare" / "layout.cir"
+    layout_net.write_text("\n".join(rest + list(lay.values()) + [_instances(lay)]))
+    schematic = run_dir / "compare" / "schematic.cdl"
+    schematic.write_text("\n".join(list(sch.values()) + [_instances(sch)]))
+    cmd = [kit_python(), str(kit_file(KIT_LVS)), f"--layout_netlist={layout_net}", f"--netlist={schematic}",
+           f"--topcell={BATCH_TOP}", f"--run_dir={run_dir / 'compare'}"]
+    run(cmd, cell=f"{len(pairs)} pairs", step="lvs-batch", log=run_dir / "compare" / "run_lvs.out",
+        cwd=run_dir / "compare")
+    dbs = sorted((run_dir / "compare").glob("*.lvsdb"))
+    if not dbs:
+        raise FlowError(f"the kit deck wrote no .lvsdb; see {run_dir / 'compare' / 'run_lvs.out'}")
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(dbs[0]))
+    out = {}
+    for key, (cell, _, cdl) in pairs.items():
+        deck = circuit_verdict(lvs, key, dbs[0])
+        out[key] = with_port_order(port_order_problems(cdl), deck == "match", deck, run_dir / "compare")
+    return out
+
+
+def fmt_um(v: float) -> str:
+    """A length in um to 0.1 nm, so that one 5 nm grid step shows on any width (166.95 vs 166.955)."""
+    return f"{v:.4f}".rstrip("0").rstrip(".")
+
+
+# the CDL element letter of a device class the reader strips from the name (MN0 -> N0)
+_ELEMENT = ((db.DeviceClassResistor, "R"), (db.DeviceClassCapacitor, "C"), (db.DeviceClassDiode, "D"),
+            (db.DeviceClassBJT3Transistor, "Q"), (db.DeviceClassMOS3Transistor, "M"))
 
 
 def _device_text(d: db.Device, side: str) -> str:
     name = d.expanded_name()
     if side == "schematic" and not name.startswith("$"):
-        name = "M" + name          # the reader strips the CDL element letter (MN0 -> N0)
+        cls = d.device_class()
+        name = next((e for t, e in _ELEMENT if isinstance(cls, t)), "M") + name
     return f"{side} {name}"
 
 
-def first_mismatch(lvsdb: Path) -> str:
+def _compared(d: db.Device):
+    """The parameters the deck compares on this device: its class's primary ones (MOS W, L;
+    rppd w, l, m, ...); AS/AD/PS/PD are extracted, not compared."""
+    return [pd for pd in d.device_class().parameter_definitions() if pd.is_primary]
+
+
+def circuit_verdict(lvs: db.LayoutVsSchematic, circuit: str, lvsdb: Path) -> str:
+    """"match" when the batch circuit ``circuit`` matched, else its first mismatch (one line)."""
+    for cp in lvs.xref().each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if (a or b).name.lower() == circuit.lower():
+            if a is None or b is None:
+                return f"netlists don't match: {circuit} is in the {'layout' if a else 'schematic'} only (see {lvsdb})"
+            if cp.status() == db.NetlistCrossReference.Match:
+                return "match"
+            return "netlists don't match: " + first_mismatch(lvsdb, circuit, lvs)
+    return f"netlists don't match: no circuit {circuit} in the cross-reference (see {lvsdb})"
+
+
+def first_mismatch(lvsdb: Path, circuit: str | None = None, lvs: db.LayoutVsSchematic | None = None) -> str:
     """The first thing the kit LVS could not pair, read from its .lvsdb cross-reference:
     a device and the parameter that differs ("W 0.64 vs 0.66 (layout vs schematic)"),
-    a device on one side only, else a net or pin. One line, ending with the lvsdb path."""
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
+    a device on one side only, else a net or pin. One line, ending with the lvsdb path.
+    ``circuit``: look in that circuit only (a batch)."""
+    if lvs is None:
+        lvs = db.LayoutVsSchematic()
+        lvs.read(str(lvsdb))
     xref = lvs.xref()
     Match = db.NetlistCrossReference.Match
     found = []
     for cp in xref.each_circuit_pair():
         cname = (cp.first() or cp.second()).name
-        for dp in xref.each_device_pair(cp):
-            if dp.status() == Match:
-                continue
-            a, b = dp.first(), dp.second()
+        if circuit is not None and cname.lower() != circuit.lower():
+            continue
+        pairs = [(dp.first(), dp.second()) for dp in xref.each_device_pair(cp) if dp.status() != Match]
+        for a, b in pairs:
+            if not (a and b):
+                # a device left on one side only: when the other side has one of the same class
+                # left too, they are the pair the deck would not join (e.g. the one device of a
+                # class on its nets, a W off): name their differing parameters
+                cls = (a or b).device_class().name
+                a = a or next((x for x, y in pairs if x and not y and x.device_class().name == cls), None)
+                b = b or next((y for x, y in pairs if y and not x and y.device_class().name == cls), None)
             if a and b:
                 cls = a.device_class()
                 diffs = []
-                for pd in cls.parameter_definitions():
-                    if pd.name in LVS_PARAMS:
-                        va, vb = a.parameter(pd.id()), b.parameter(pd.id())
-                        if abs(va - vb) > 1e-6 * max(abs(va), abs(vb), 1e-9):
-                            diffs.append(f"{pd.name} {va:.4g} vs {vb:.4g} (layout vs schematic)")
+                for pd in _compared(a):
+                    va, vb = a.parameter(pd.id()), b.parameter(pd.id())
+                    if abs(va - vb) > 1e-6 * max(abs(va), abs(vb), 1e-9):
+                        diffs.append(f"{pd.name} {fmt_um(va)} vs {fmt_um(vb)} (layout vs schematic)")
                 what = "; ".join(diffs) or "terminals differ"
                 found.append(f"{cname}: device {_device_text(b, 'schematic')} / {_device_text(a, 'layout')} "
                              f"({cls.name}): {what}")
             else:
                 d, side = (a, "layout") if a else (b, "schematic")
-                ps = ", ".join(f"{pd.name} {d.parameter(pd.id()):.4g}"
-                               for pd in d.device_class().parameter_definitions() if pd.name in LVS_PARAMS)
+                ps = ", ".join(f"{pd.name} {fmt_um(d.parameter(pd.id()))}" for pd in _compared(d))
                 other = "schematic" if a else "layout"
                 found.append(f"{cname}: device {_device_text(d, side)} ({d.device_class().name}, {ps}) "
                              f"has no {other} counterpart")

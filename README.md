@@ -206,8 +206,17 @@ and the other case files), never in a committed file:
   group killed and one line `<cell>: <step>: <tool> did not finish within N s (killed); see <log>`.
   The characterization's ngspice pipe has a watchdog per command. A test puts sleeping fake
   tools on PATH; another finds any subprocess call outside `tools.run`.
-- LVS failures name the first mismatching device and parameter (`W 0.64 vs 0.66 (layout vs
-  schematic)`), else net or pin, read from the kit deck's `.lvsdb` cross-reference.
+- LVS failures name the first mismatching device and parameter (`W 0.64 vs 0.645 (layout vs
+  schematic)`), else net or pin, read from the kit deck's `.lvsdb` cross-reference. The deck
+  compares W and L (rppd: w and l) exactly; `tests/test_damage.py` shows it one
+  manufacturing grid step (the kit's grid, from c4m's technology) past that, both ways: for
+  every cell with devices, one device of each kind its CDL holds (lv NMOS, lv PMOS, rppd; no
+  cell has hv devices) one grid step wider, narrower, longer and shorter is a mismatch naming
+  the device and both values, while the committed CDL matches in the same run. Those copies
+  and the gate-contact damage of every row cell go through one batched comparison
+  (`verify.kit.run_lvs_batch`: one deep extraction of each layout, then one kit comparison of
+  all pairs against it; the decap slice's 1040.535 um NMOS one step off is caught there too). The shared case c-lvs-damage (`tests/fixtures/c-lvs-damage/`: ports
+  swapped, W one step up and down, L one step up) is rejected by the project's LVS step.
 - Measured figures quoted in prose (this README, the reasons in `reports/unmet.toml`) are compared
   with their source, a committed report or measurement file, by `tests/test_figures.py` (a table
   of phrase pattern -> source; each entry also shown to fail on a changed copy); a figure measured
