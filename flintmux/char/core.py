@@ -1025,8 +1025,14 @@ class SeqCharacterizer:
 
     # -- one transient ---------------------------------------------------------
     def _sources(self, levels: dict, pulses: dict, far: bool = False) -> list[str]:
-        """Static levels for every input, then PULSE overrides {pin: (v1, v2, td, tr, pw[, per])}."""
+        """Static levels for every input, then PULSE overrides {pin: (v1, v2, td, tr, pw[, per])}.
+        `far`: the static inputs' edges past the end (see STATIC_FAR), and the idle drivers'
+        gates too: held at 0 as the deck starts them, but their deck pulse (10 ns period) set a
+        breakpoint every 10 ns of the 10 us leakage settle (flintmux_sermux_1 typ: 18 s a state
+        with them, issue 29's CI-time review)."""
         cmds = self.ch._routing() + [self.ch._static(p, levels.get(p, 0), far) for p in self.spec.inputs]
+        if far:
+            cmds += [f"alter @vd{d}[pulse] = [ 0 0 {STATIC_FAR:g} 1e-10 1e-10 1e-9 2 ]" for d in self.ch.drivers]
         for p, (v1, v2, td, tr, pw, *per) in pulses.items():
             cmds.append(f"alter @v{p.lower()}[pulse] = [ {v1:g} {v2:g} {td:.6g} {tr:.6g} {tr:.6g} "
                         f"{pw:.6g} {per[0] if per else 1:.6g} ]")
