@@ -37,6 +37,7 @@ TIMEOUTS = {
     "bench": 3600,        # one ngspice bench deck (eye at 1 Gb/s slow: minutes)
     "xor": 600,           # python -m flintmux.xor over every cell
     "make": 600,
+    "sheetcheck": 1800,   # every committed datasheet against simulation, in the background (265 s alone on one core)
     "characterization": 3 * 3600,   # the whole library in the background of make check (46 min on 2 cores)
     "flow": 3600,         # one ORFS stage
 }

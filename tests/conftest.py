@@ -65,7 +65,28 @@ def start_libcheck() -> subprocess.Popen:
     return _CHAR["libcheck"]
 
 
-_LAST = ("tests/test_liberty.py", "tests/test_libcheck.py")
+# The committed datasheets' figures against simulation (flintmux.verify.sheetcheck, issue 31),
+# in the background too; tests/test_sheetcheck.py reads its report, and its copies of a page
+# re-use these simulations through the check's cache.
+SHEETCHECK = BUILD / "sheetcheck"
+SHEETCHECK_REPORT = SHEETCHECK / "committed.json"
+SHEETCHECK_LOG = SHEETCHECK / "committed.log"
+
+
+def start_sheetcheck() -> subprocess.Popen:
+    if "sheetcheck" not in _CHAR:
+        from flintmux import usable_cpus
+        SHEETCHECK.mkdir(parents=True, exist_ok=True)
+        SHEETCHECK_REPORT.unlink(missing_ok=True)
+        log = SHEETCHECK_LOG.open("w")
+        _CHAR["sheetcheck"] = subprocess.Popen(
+            [sys.executable, "-m", "flintmux.verify.sheetcheck", "--committed", "--jobs",
+             str(max(1, usable_cpus() // 2)), "--json", str(SHEETCHECK_REPORT)],
+            stdout=log, stderr=subprocess.STDOUT)
+    return _CHAR["sheetcheck"]
+
+
+_LAST = ("tests/test_liberty.py", "tests/test_libcheck.py", "tests/test_sheetcheck.py")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -81,6 +102,9 @@ def pytest_collection_finish(session):
     if any(item.nodeid.startswith("tests/test_libcheck.py") for item in session.items):
         start_libcheck()
         print(f"\n[check] independent Liberty check started in the background (log {LIBCHECK_LOG})")
+    if any(item.nodeid.startswith("tests/test_sheetcheck.py") for item in session.items):
+        start_sheetcheck()
+        print(f"\n[check] datasheet figures against simulation started in the background (log {SHEETCHECK_LOG})")
 
 
 def pytest_sessionfinish(session):
