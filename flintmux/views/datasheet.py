@@ -237,7 +237,9 @@ def render(spec: CellSpec) -> str:
               + ("Magic-extracted netlist against the Verilog model at typ and slow"
                  if spec.outputs else "Magic-extracted netlist's DC figures against this datasheet at "
                  "typ, slow and fast (no logic: the stated DC test)")
-              + ", Liberty and LEF equal to regenerated.", "",
+              + ", Liberty and LEF equal to regenerated, "
+              + ("this page's timing, input capacitances and leakage" if spec.outputs else "this page's static power")
+              + " within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).", "",
               f"![layout of {name}]({picture_link(spec)})", "",
               f"Layout rendered by KLayout in the kit's layer colours (sg13g2.lyp), "
               f"{PX_PER_UM} pixels per um; `make` builds it from the generator into "

@@ -65,7 +65,9 @@ Committed views and regenerated ones are kept apart so a check can fail: `make c
 compares the committed `cells/<name>/<name>.lef`, `datasheet.md` and `*.lib` (and `lib/`)
 with the ones regenerated from source into `build/`; nothing but `make views` /
 `make views-liberty` writes the committed files (`python -m flintmux.views.lef --check`
-compares the LEF alone).
+compares the LEF alone). Equal to regenerated is no check of a figure (a renderer fault moves
+both sides): the Liberty's entries and the datasheets' figures are each also compared with a
+simulation of the extracted cell (Checks that cannot be fooled, below).
 
 ## Layout
 
@@ -81,7 +83,8 @@ compares the LEF alone).
                              vs Verilog), damage (damaged copies), xor (not a kit cell), vlint (Verilog),
                              crossviews (Liberty arcs vs specify, Liberty function vs Verilog),
                              unmet (the unmet list and its goal checks), libcheck (every Liberty
-                             entry against its own simulation of the cell), biasdc (bias holds, the
+                             entry against its own simulation of the cell), sheetcheck (each row
+                             cell's datasheet figures on libcheck's bench), biasdc (bias holds, the
                              tunable delay curve, bias DC), slices/slicebench (slice
                              LVS without devices, decap/tie/swing-reference DC benches)
       views/                 layer 2: lef, liberty (writer/reader), libread, datasheet, slicesheet, release (bundle)
@@ -175,6 +178,25 @@ and the other case files), never in a committed file:
   setup/hold of both data edges, every committed per-cell file at every corner; swapped edges,
   a halved table, a minimum written for a mean, a swapped sense are caught by value, never by
   comparison with the regenerated library (`tests/test_libcheck.py`).
+- Datasheet figures against simulation (`verify/sheetcheck.py`, issue 31). The datasheet test
+  (`tests/test_datasheet.py`) compares a committed page only with its renderer's output, so a
+  renderer that swaps rise and fall, scales a delay or reads the faster side state of an arc
+  passes it. `python -m flintmux.verify.sheetcheck [--committed] [CELL | FILE.md ...]` reads a
+  row cell's page as text and simulates what it states on libcheck's bench (its extraction,
+  calibrated kit-buf_1 input driver, decks, cache and tolerance `libcheck.TOL`), at the slew and
+  load the page's timing heading states: every row of the timing table at each corner it shows
+  (typ and slow delays, typ transitions, rise and fall) against the worst side state of the arc,
+  as the Liberty's unconditional group states it; each setup/hold row by libcheck's bracket;
+  every arc of the function has its row and every row is an arc; the input pin capacitances,
+  the leakage (the bias cell's static power) and our row of the kit comparison. `make check`
+  (`tests/test_sheetcheck.py`) runs it on every committed row-cell datasheet in the background
+  (report `build/sheetcheck/committed.json`), rejects the three pages of shared case
+  c-datasheet-figures (`tests/fixtures/c-datasheet-figures/`: tinv_1 rise and fall swapped,
+  tbuf_4 A -> Y halved, mux2tg_1 S -> X written from its faster side state) at the damaged row,
+  and sets one figure of each kind one printed step past and inside its limit (fail, pass). Not
+  simulated: the natural-load table (another slew, and a load that adds the output's own
+  Liberty capacitance), the Monte Carlo table (its own bench, `reports/mc.toml`), the Limits
+  (conventions, not measurements) and the tri-state outputs' Z capacitance.
 - Liberty `function`/`three_state` against the Verilog model in iverilog over the whole truth
   table; a cell with `ff` groups is driven through a fixed 200-step walk of clock and data
   changes while the Liberty side keeps the ff states.

@@ -28,7 +28,7 @@ Delay cell, 8 inverters (short input stage, long-channel inner stages), drive 1.
 - Size 8.64 x 3.78 um = 32.66 um2 (18 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 8 sg13_lv_nmos (8 gate fingers, total W 2.84 um), 8 sg13_lv_pmos (8 gate fingers, total W 5.32 um).
 - Drawn by `flintmux.layout.generators.dly.dly` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
-- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated, this page's timing, input capacitances and leakage within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).
 
 ![layout of flintmux_dly8_1](../../build/datasheets/flintmux_dly8_1.png)
 

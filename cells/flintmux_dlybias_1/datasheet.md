@@ -24,7 +24,7 @@ Analog: VCTRL -> VBN, VBP (DC levels; see DC figures). No logic function, no tim
 - Size 2.88 x 3.78 um = 10.89 um2 (6 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 2 sg13_lv_nmos (2 gate fingers, total W 0.80 um), 2 sg13_lv_pmos (2 gate fingers, total W 1.20 um).
 - Drawn by `flintmux.layout.generators.dlyt.dlybias` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
-- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist's DC figures against this datasheet at typ, slow and fast (no logic: the stated DC test), Liberty and LEF equal to regenerated.
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist's DC figures against this datasheet at typ, slow and fast (no logic: the stated DC test), Liberty and LEF equal to regenerated, this page's static power within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).
 
 ![layout of flintmux_dlybias_1](../../build/datasheets/flintmux_dlybias_1.png)
 

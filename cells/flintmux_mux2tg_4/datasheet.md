@@ -36,7 +36,7 @@
 - Size 6.72 x 3.78 um = 25.40 um2 (14 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 5 sg13_lv_nmos (9 gate fingers, total W 6.16 um), 5 sg13_lv_pmos (9 gate fingers, total W 8.88 um).
 - Drawn by `flintmux.layout.generators.mux2tg.mux2tg1` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
-- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated, this page's timing, input capacitances and leakage within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).
 
 ![layout of flintmux_mux2tg_4](../../build/datasheets/flintmux_mux2tg_4.png)
 

@@ -30,7 +30,7 @@ Half-rate 2:1 serialiser (dual-edge flip-flop): CK=1: Y = D0 taken at the CK ris
 - Size 38.88 x 3.78 um = 146.97 um2 (81 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 25 sg13_lv_nmos (45 gate fingers, total W 30.44 um), 25 sg13_lv_pmos (45 gate fingers, total W 43.82 um).
 - Drawn by `flintmux.layout.generators.mux.sermux` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
-- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated, this page's timing, input capacitances and leakage within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).
 
 ![layout of flintmux_sermux_1](../../build/datasheets/flintmux_sermux_1.png)
 

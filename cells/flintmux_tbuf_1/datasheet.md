@@ -31,7 +31,7 @@ Tri-state buffer, low-active enable TE_B, drive 1.
 - Size 4.32 x 3.78 um = 16.33 um2 (9 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 4 sg13_lv_nmos (4 gate fingers, total W 3.44 um), 4 sg13_lv_pmos (4 gate fingers, total W 4.80 um).
 - Drawn by `flintmux.layout.generators.tristate.tristate` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
-- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated, this page's timing, input capacitances and leakage within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).
 
 ![layout of flintmux_tbuf_1](../../build/datasheets/flintmux_tbuf_1.png)
 

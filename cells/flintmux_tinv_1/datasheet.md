@@ -31,7 +31,7 @@ Tri-state inverter, low-active enable TE_B, drive 1.
 - Size 2.40 x 3.78 um = 9.07 um2 (5 CoreSites), row cell on CoreSite, taps in the rails.
 - Devices (hand-written CDL, the LVS reference): 3 sg13_lv_nmos (3 gate fingers, total W 1.92 um), 3 sg13_lv_pmos (3 gate fingers, total W 2.70 um).
 - Drawn by `flintmux.layout.generators.tinv.tinv` with klayout.db; not with PDKMaster/c4m-flexcell: its canvas cannot fit the 3.78 um CoreSite row ("Not enough height for fitting one row").
-- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated.
+- Checked by `make check`: kit DRC (run_drc.py --no_density) on abutment arrays, kit LVS against the hand-written CDL, Magic-extracted netlist against the Verilog model at typ and slow, Liberty and LEF equal to regenerated, this page's timing, input capacitances and leakage within 10 % of ngspice on the Magic-extracted cell (flintmux.verify.sheetcheck).
 
 ![layout of flintmux_tinv_1](../../build/datasheets/flintmux_tinv_1.png)
 
