@@ -435,7 +435,10 @@ def committed_sheets() -> list[Path]:
 
 def resolve(arg: str) -> Path:
     """A datasheet path, or a row cell's committed datasheet by the cell's name."""
-    from flintmux.layout.library import CELLS
+    from flintmux.layout.library import CELLS, SLICES
+    if arg in SLICES:
+        raise FlowError(f"{arg} is a pad slice; its sheet (views/slicesheet.py) states no Liberty figures; "
+                        "name a row cell")
     if arg.endswith(".md") or "/" in arg:
         if not Path(arg).is_file():
             raise FlowError(f"{arg}: no such datasheet (a committed one: cells/<cell>/datasheet.md; or name the cell)")

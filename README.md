@@ -193,10 +193,12 @@ and the other case files), never in a committed file:
   (report `build/sheetcheck/committed.json`), rejects the three pages of shared case
   c-datasheet-figures (`tests/fixtures/c-datasheet-figures/`: tinv_1 rise and fall swapped,
   tbuf_4 A -> Y halved, mux2tg_1 S -> X written from its faster side state) at the damaged row,
-  and sets one figure of each kind one printed step past and inside its limit (fail, pass). Not
-  simulated: the natural-load table (another slew, and a load that adds the output's own
-  Liberty capacitance), the Monte Carlo table (its own bench, `reports/mc.toml`), the Limits
-  (conventions, not measurements) and the tri-state outputs' Z capacitance.
+  and sets one figure of each kind one printed step past and inside its limit (fail, pass). What
+  it does not see: a swap or factor that moves no figure by more than the tolerance (rise and
+  fall swapped on an arc whose two edges are within 10 % of each other). Not simulated: the
+  natural-load table (another slew, and a load that adds the output's own Liberty capacitance),
+  the Monte Carlo table (its own bench, `reports/mc.toml`), the Limits (conventions, not
+  measurements) and the tri-state outputs' Z capacitance.
 - Liberty `function`/`three_state` against the Verilog model in iverilog over the whole truth
   table; a cell with `ff` groups is driven through a fixed 200-step walk of clock and data
   changes while the Liberty side keeps the ff states.
