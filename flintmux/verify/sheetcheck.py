@@ -100,14 +100,19 @@ def _cells(line: str) -> list[str]:
     return [c.strip() for c in line.strip().strip("|").split("|")]
 
 
+def _num(text: str, where: str, scale: float) -> float | None:
+    """A printed figure ('-': none) in the Liberty's units."""
+    try:
+        return None if text.strip() == "-" else float(text) * scale
+    except ValueError:
+        raise FlowError(f"{where}: '{text}' is not a number (or '-')") from None
+
+
 def _pair(text: str, where: str, scale: float) -> tuple:
-    parts = [p.strip() for p in text.split("/")]
+    parts = text.split("/")
     if len(parts) != 2:
         raise FlowError(f"{where}: '{text}' is not 'rise / fall'")
-    try:
-        return tuple(None if p == "-" else float(p) * scale for p in parts)
-    except ValueError:
-        raise FlowError(f"{where}: '{text}' is not two numbers (or '-')") from None
+    return tuple(_num(p, where, scale) for p in parts)
 
 
 def _table(lines: list[str], k: int, path: Path) -> tuple[list[str], list[list[str]], int]:
@@ -192,13 +197,13 @@ def read(path: Path) -> Sheet:
                         if len(vals) != len(corners):
                             raise FlowError(f"{path}: pin {r[0]}: '{r[2]}' is not one value per corner {corners}")
                         for c, v in zip(corners, vals):
-                            if v != "-":
-                                sh.caps[(r[0], c)] = float(v) * 1e-3
+                            if _num(v, f"{path}: pin {r[0]}", 1e-3) is not None:
+                                sh.caps[(r[0], c)] = _num(v, f"{path}: pin {r[0]}", 1e-3)
             elif section.startswith("## Against the kit") and head[:4] == ["cell", "area um2", "arc", "rise / fall ps"]:
                 for r in rows:
                     if r[0] == name:
                         rf = _pair(r[3], f"{path}: kit comparison row {name}", 1e-3)
-                        sh.kit_row = (r[2], *rf, float(r[4]) * 1e-3 if r[4] != "-" else None)
+                        sh.kit_row = (r[2], *rf, _num(r[4], f"{path}: kit comparison row {name}", 1e-3))
             continue
         elif section == "## Power" and ln.startswith("- "):
             pm = re.match(r"- (Leakage \(mean over input states\)|Static power \(Liberty cell_leakage_power\) "
