@@ -1,11 +1,13 @@
 """Shared, session-wide results: every cell built once, DRC batched once."""
 from __future__ import annotations
 
+import json
 import subprocess
 import sys
 import time
 
 import dataclasses
+from pathlib import Path
 
 import pytest
 
@@ -52,17 +54,35 @@ LIBCHECK_REPORT = LIBCHECK / "committed.json"
 LIBCHECK_LOG = LIBCHECK / "committed.log"
 
 
-def start_libcheck() -> subprocess.Popen:
-    if "libcheck" not in _CHAR:
+def _start_check(key: str, module: str, folder: Path, report: Path, log_path: Path) -> subprocess.Popen:
+    """`python -m <module> --committed` in the background (half the usable CPUs), its json
+    report at `report`, once per session."""
+    if key not in _CHAR:
         from flintmux import usable_cpus
-        LIBCHECK.mkdir(parents=True, exist_ok=True)
-        LIBCHECK_REPORT.unlink(missing_ok=True)
-        log = LIBCHECK_LOG.open("w")
-        _CHAR["libcheck"] = subprocess.Popen(
-            [sys.executable, "-m", "flintmux.verify.libcheck", "--committed", "--jobs",
-             str(max(1, usable_cpus() // 2)), "--json", str(LIBCHECK_REPORT)],
-            stdout=log, stderr=subprocess.STDOUT)
-    return _CHAR["libcheck"]
+        folder.mkdir(parents=True, exist_ok=True)
+        report.unlink(missing_ok=True)
+        log = log_path.open("w")
+        _CHAR[key] = subprocess.Popen(
+            [sys.executable, "-m", module, "--committed", "--jobs", str(max(1, usable_cpus() // 2)),
+             "--json", str(report)], stdout=log, stderr=subprocess.STDOUT)
+    return _CHAR[key]
+
+
+def start_libcheck() -> subprocess.Popen:
+    return _start_check("libcheck", "flintmux.verify.libcheck", LIBCHECK, LIBCHECK_REPORT, LIBCHECK_LOG)
+
+
+def background_report(proc: subprocess.Popen, what: str, limit: float, report: Path, log: Path) -> dict:
+    """{absolute file: record} of a background check's json report, once `proc` has ended
+    (killed after `limit` s)."""
+    try:
+        rc = proc.wait(timeout=limit)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        raise AssertionError(f"{what}: the committed files were not checked within {limit:g} s (killed); "
+                             f"see {log}") from None
+    assert report.is_file(), f"{what} wrote no report (exit {rc}); see {log}"
+    return {r["file"]: r for r in json.loads(report.read_text())}
 
 
 # The committed datasheets' figures against simulation (flintmux.verify.sheetcheck, issue 31),
@@ -74,16 +94,7 @@ SHEETCHECK_LOG = SHEETCHECK / "committed.log"
 
 
 def start_sheetcheck() -> subprocess.Popen:
-    if "sheetcheck" not in _CHAR:
-        from flintmux import usable_cpus
-        SHEETCHECK.mkdir(parents=True, exist_ok=True)
-        SHEETCHECK_REPORT.unlink(missing_ok=True)
-        log = SHEETCHECK_LOG.open("w")
-        _CHAR["sheetcheck"] = subprocess.Popen(
-            [sys.executable, "-m", "flintmux.verify.sheetcheck", "--committed", "--jobs",
-             str(max(1, usable_cpus() // 2)), "--json", str(SHEETCHECK_REPORT)],
-            stdout=log, stderr=subprocess.STDOUT)
-    return _CHAR["sheetcheck"]
+    return _start_check("sheetcheck", "flintmux.verify.sheetcheck", SHEETCHECK, SHEETCHECK_REPORT, SHEETCHECK_LOG)
 
 
 _LAST = ("tests/test_liberty.py", "tests/test_libcheck.py", "tests/test_sheetcheck.py")

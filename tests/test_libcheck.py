@@ -11,14 +11,12 @@ check's cache, so a copy that differs in one table re-simulates only that table'
 """
 from __future__ import annotations
 
-import json
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from conftest import LIBCHECK, LIBCHECK_LOG, LIBCHECK_REPORT, record, start_libcheck
+from conftest import background_report, LIBCHECK, LIBCHECK_LOG, LIBCHECK_REPORT, record, start_libcheck
 from edges import scaled_cell_rise
 from flintmux.char import compare
 from flintmux.conditions import CORNERS
@@ -49,16 +47,7 @@ GATE_CASES = {1.12: False, 1.08: True, 0.92: True, 0.88: False, 1.012: True, 1.0
 @pytest.fixture(scope="session")
 def committed() -> dict:
     """{absolute file: record} of the background check of every committed file."""
-    proc = start_libcheck()
-    limit = timeout_for("characterization")
-    try:
-        rc = proc.wait(timeout=limit)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        raise AssertionError(f"libcheck: the committed files were not checked within {limit:g} s (killed); "
-                             f"see {LIBCHECK_LOG}") from None
-    assert LIBCHECK_REPORT.is_file(), f"libcheck wrote no report (exit {rc}); see {LIBCHECK_LOG}"
-    return {r["file"]: r for r in json.loads(LIBCHECK_REPORT.read_text())}
+    return background_report(start_libcheck(), "libcheck", timeout_for("characterization"), LIBCHECK_REPORT, LIBCHECK_LOG)
 
 
 def check(path: Path) -> libcheck.Report:

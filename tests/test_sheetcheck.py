@@ -12,15 +12,13 @@ check's cache, so a copy costs its cell's extraction and no transient it does no
 """
 from __future__ import annotations
 
-import json
 import re
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from conftest import SHEETCHECK, SHEETCHECK_LOG, SHEETCHECK_REPORT, record, start_sheetcheck
+from conftest import background_report, SHEETCHECK, SHEETCHECK_LOG, SHEETCHECK_REPORT, record, start_sheetcheck
 from edges import edge_values
 from flintmux.errors import FlowError
 from flintmux.layout.library import CELLS, SLICES
@@ -40,16 +38,7 @@ TINV = CELLS["flintmux_tinv_1"].folder / "datasheet.md"
 @pytest.fixture(scope="session")
 def committed() -> dict:
     """{absolute page: record} of the background check of every committed datasheet."""
-    proc = start_sheetcheck()
-    limit = timeout_for("sheetcheck")
-    try:
-        rc = proc.wait(timeout=limit)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        raise AssertionError(f"sheetcheck: the committed datasheets were not checked within {limit:g} s "
-                             f"(killed); see {SHEETCHECK_LOG}") from None
-    assert SHEETCHECK_REPORT.is_file(), f"sheetcheck wrote no report (exit {rc}); see {SHEETCHECK_LOG}"
-    return {r["file"]: r for r in json.loads(SHEETCHECK_REPORT.read_text())}
+    return background_report(start_sheetcheck(), "sheetcheck", timeout_for("sheetcheck"), SHEETCHECK_REPORT, SHEETCHECK_LOG)
 
 
 def check(path: Path):

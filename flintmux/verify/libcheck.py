@@ -1372,27 +1372,35 @@ def main(argv=None) -> int:
     if not files:
         print("flintmux: error: no Liberty file given; name files or pass --committed", file=sys.stderr)
         return 2
-    bad = 0
-    results = check_files(files, a.jobs)
-    if a.json:
-        a.json.parent.mkdir(parents=True, exist_ok=True)
-        tmp = a.json.with_suffix(".tmp")
-        tmp.write_text(json.dumps([dict(file=str(Path(p).resolve()), error=err, ok=bool(rep and rep.ok),
-                                        seconds=rep.seconds if rep else 0.0,
+    return report(check_files(files, a.jobs), a.json, a.all, "files")
+
+
+def report(results: list[tuple[str, Report | None, str]], json_path: Path | None, every: bool, noun: str,
+           word: str = "entries") -> int:
+    """Print each checked file's verdict (`every`: each entry too) and the count, write them all
+    to `json_path` if given (written whole, then renamed); exit status 1 if any failed. Shared
+    with flintmux.verify.sheetcheck (`noun`, `word`: what its files and entries are)."""
+    if json_path:
+        json_path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = json_path.with_suffix(".tmp")
+        tmp.write_text(json.dumps([dict(file=str(Path(p).resolve()), cell=rep.cell if rep else None, error=err,
+                                        ok=bool(rep and rep.ok), seconds=rep.seconds if rep else 0.0,
+                                        transients=rep.transients if rep else 0,
                                         entries=[dict(place=e.place, ok=e.ok, text=str(e)) for e in
                                                  (rep.entries if rep else [])]) for p, rep, err in results], indent=1))
-        tmp.replace(a.json)
+        tmp.replace(json_path)
+    bad = 0
     for path, rep, err in results:
         if rep is None:
             print(f"{path}: ERROR: {err}")
             bad += 1
             continue
-        print(rep.summary())
-        if a.all:
+        print(rep.summary().replace(" entries within", f" {word} within"))
+        if every:
             for e in rep.entries:
                 print(f"    {e}")
         bad += not rep.ok
-    print(f"{len(files) - bad} of {len(files)} files pass")
+    print(f"{len(results) - bad} of {len(results)} {noun} pass")
     return 1 if bad else 0
 
 

@@ -34,7 +34,6 @@ from __future__ import annotations
 import argparse
 import bisect
 import hashlib
-import json
 import re
 import sys
 import time
@@ -482,28 +481,7 @@ def main(argv=None) -> int:
             results = list(ex.map(_one, paths, [None] * len(paths)))
     else:
         results = [_one(p, None) for p in paths]
-    if a.json:
-        a.json.parent.mkdir(parents=True, exist_ok=True)
-        tmp = a.json.with_suffix(".tmp")
-        tmp.write_text(json.dumps([dict(file=str(Path(p).resolve()), cell=rep.cell if rep else None, error=err,
-                                        ok=bool(rep and rep.ok), seconds=rep.seconds if rep else 0.0,
-                                        transients=rep.transients if rep else 0,
-                                        entries=[dict(place=e.place, ok=e.ok, text=str(e)) for e in
-                                                 (rep.entries if rep else [])]) for p, rep, err in results], indent=1))
-        tmp.replace(a.json)
-    bad = 0
-    for path, rep, err in results:
-        if rep is None:
-            print(f"{path}: ERROR: {err}")
-            bad += 1
-            continue
-        print(rep.summary().replace(" entries within", " figures within"))
-        if a.all:
-            for e in rep.entries:
-                print(f"    {e}")
-        bad += not rep.ok
-    print(f"{len(paths) - bad} of {len(paths)} datasheets pass")
-    return 1 if bad else 0
+    return lc.report(results, a.json, a.all, "datasheets", "figures")
 
 
 if __name__ == "__main__":
