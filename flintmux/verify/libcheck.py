@@ -35,9 +35,10 @@ clock-to-output delay at most 10 % above its value with the data far away, and s
 
 Tolerance (TOL): each value within REL (10 %, the statement of work's "within 10 %") of the
 simulation, or within an absolute floor for values near zero; setup/hold within 10 % or 10 ps.
-Simulation windows and step limits are sized from the file's own values (a hint only: an
-output that has not settled is re-run with a longer window), so a wrong table cannot bend
-the measurement. Each file: one ngspice process per round of transients (a round re-runs
+Simulation windows and step limits are sized from the file's own values, or from the
+committed file of the same cell and corner when the file is a copy of it (LibView.with_hints:
+a copy then re-simulates only the trials its own values place); a hint only: an output that
+has not settled is re-run with a longer window, so a wrong table cannot bend the measurement. Each file: one ngspice process per round of transients (a round re-runs
 what had not settled), one for each round of the driver calibration.
 """
 from __future__ import annotations
@@ -177,6 +178,9 @@ class LibView:
     cell: libread.Group
     corner: str
     point: str | None
+    # timing group (by id) -> (view, group) whose tables size the simulation windows in its
+    # place: the committed file's, when this one is a copy of it (see with_hints)
+    hints: dict = field(default_factory=dict)
 
     @staticmethod
     def read(path: Path) -> "LibView":
@@ -201,6 +205,28 @@ class LibView:
 
     def table(self, g: libread.Group):
         return libread.table(g, libread.templates(self.lib))
+
+    def timing_groups(self) -> list[tuple[tuple, libread.Group]]:
+        """(place key, group) of every timing group, in file order."""
+        return [((p.name, g.attrs.get("related_pin"), g.attrs.get("timing_type"), g.attrs.get("when")), g)
+                for p in self.cell.sub("pin") for g in p.sub("timing")]
+
+    def with_hints(self) -> "LibView":
+        """This view, its simulation windows and step limits sized from the committed file of the
+        same cell, corner and point where that exists and is not this file: a copy of a
+        committed file (a damaged entry, a case file) then runs the committed file's decks
+        wherever its own values do not place a trial, and those come from the result cache;
+        the values judged are still this file's. A window is a size only: an output that has
+        not settled is re-run with a longer one either way."""
+        from flintmux.layout.template import ROOT
+        from flintmux.views.liberty import cell_lib_path
+        ref = cell_lib_path(ROOT, self.cell.name, self.corner, self.point)
+        if not ref.is_file() or ref.resolve() == self.path.resolve():
+            return self
+        other = LibView.read(ref)
+        theirs = {k: (other, g) for k, g in other.timing_groups()}
+        self.hints = {id(g): theirs[k] for k, g in self.timing_groups() if k in theirs}
+        return self
 
 
 # ------------------------------------------------------------------- logic ----
@@ -729,7 +755,9 @@ _KIND = {"combinational": "comb", "three_state_enable": "en", "three_state_disab
 
 
 def _hint(view: LibView, g, i: int, j: int) -> tuple[float, float]:
-    """(delay, transition) at grid point (i, j) from the group's own tables: window sizes only."""
+    """(delay, transition) at grid point (i, j) from the group's own tables, or the committed
+    file's in its place (LibView.with_hints): window sizes only."""
+    view, g = view.hints.get(id(g), (view, g))
     d, t = [0.05], [0.02]
     for name, acc in (("cell_rise", d), ("cell_fall", d), ("rise_transition", t), ("fall_transition", t)):
         for tab in g.sub(name):
@@ -963,6 +991,7 @@ def check_file(path: Path, root: Path | None = None) -> Report:
     spec = CELLS.get(view.cell.name)
     if spec is None:
         raise FlowError(f"{path}: cell {view.cell.name} is not a flintmux cell (flintmux/layout/library.py)")
+    view = view.with_hints()
     b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), _tag(path))
     rep = Report(str(path), spec.name, view.corner)
     b.cap_means = check_caps(b, view, rep.entries) if b.ins else {}
@@ -1308,7 +1337,7 @@ def constraint_limit(path: Path, place: str, res: float = 0.0005, root: Path | N
     d, ck, tt, kind, ef, dd, i, j = m.group(1), m.group(2), m.group(3), m.group(4), m.group(5), m.group(6), \
         int(m.group(7)), int(m.group(8))
     path = Path(path)
-    view = LibView.read(path)
+    view = LibView.read(path).with_hints()
     spec = CELLS[view.cell.name]
     b = Bench(spec, view.corner, view.point, Path(root or WORK).resolve(), _tag(path) + "L")
     b.cap_means = check_caps(b, view, [])
