@@ -75,7 +75,7 @@ def test_committed_datasheet_matches_simulation(name, committed):
     assert rec is not None, f"{path} was not checked (see {SHEETCHECK_LOG})"
     assert not rec["error"], f"{path}: {rec['error']}"
     bad = [e["text"] for e in rec["entries"] if not e["ok"]]
-    record(name, "sheet-check", f"{len(rec['entries']) - len(bad)}/{len(rec['entries'])}")
+    record(name, "sheet-sim", f"{len(rec['entries']) - len(bad)}/{len(rec['entries'])}")
     assert not bad, f"{path}: {len(bad)} figures depart from the simulation: " + "; ".join(bad[:8])
     # every figure of its timing tables was judged, at every corner the page shows
     sh = sheetcheck.read(path)
