@@ -17,7 +17,7 @@ from flintmux.layout.library import CELLS
 
 # The flow runs once per session: the fixture `tx4` (and Tx4, TIMES) live in tests/conftest.py,
 # so that tests/test_transmitter.py reuses this run instead of routing the block twice.
-from conftest import TIMES, Tx4  # noqa: E402
+from conftest import Tx4  # noqa: E402
 
 
 def _need(r: Tx4, what):
@@ -164,12 +164,6 @@ def test_gate_level_sim_can_fail(tx4):
     path.write_text(bad)
     r = block.run_sim(tx4.design, None, block.SIM_PERIOD, netlist=path, simdir=block.OUT / "damage" / "sim")
     assert not r.ok and r.bit_errors > 0
-
-
-def test_runtime(tx4):
-    _need(tx4, tx4.sim.get("too_fast"))
-    print(f"\n[block tx4] runtime {TIMES['total']:.0f} s on {block.ncores()} cores")
-    assert TIMES["total"] < 20 * 60, f"block flow took {TIMES['total']:.0f} s; the CI budget allows ~10 min"
 
 
 def test_sim_plan_refuses_no_period():

@@ -141,11 +141,7 @@ d[3:0] -> 4 x sg13g2_dfrbpq_1 word registers (D1 feeders on ck4, D0 feeders on c
 | STA typ + slow (with sweep), 3 gate-level sims (x2 window ends) | < 2 |
 | **`pytest tests/test_block.py`, all 17 tests** | **184 (3 min 4 s); fixture total 175 s** |
 
-`test_runtime` asserts only that the whole fixture (flow, DRC, LVS, STA, sims) takes less than
-20 min of wall time. After the redesigns it failed only because `_need(... "too_fast")`
-found no simulation: the STA found no period, so the sims never ran. At 175 s it has a wide
-margin. It fails from machine load alone only if the machine is slowed more than 6 times
-(DRC once took 175 s under load).
+The fixture prints its stage times (tests/conftest.py); no test judges them since issue 29's CI-time review: a wall-clock limit on a test fails on a loaded machine and tests no figure (`test_runtime`, 20 min, was removed here and in tests/test_transmitter.py, whose 20 min limit failed at 1416 s on 2 cores beside the background checks).
 
 ## Flow settings and the ORFS traps found (`blocks/tx4/`)
 
