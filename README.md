@@ -15,7 +15,8 @@ datasheet. The contract is `../shared/STATEMENT_OF_WORK.md`.
     make check    # the whole verification (pytest): DRC, LVS, extraction, simulation, ...
 
 `.ci/run` runs the same on a clean clone, prints each stage's time and ends with
-`N passed, N failed`.
+`N passed, N failed`. On 2 cores it does not end within the statement of work's 60 minutes:
+the last measurement took 109 min (reports/ci_time.md; a row of the unmet list).
 
 Needs: the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`),
 Python 3.11 and on PATH `ngspice magic netgen iverilog verilator openroad sta klayout`.
